@@ -1,0 +1,494 @@
+//! SKY130 process facts used by the generator: GDS layers, the design-rule values the
+//! generator relies on (each named by its kit rule), and the standard-cell templates.
+//!
+//! This is the one place for these numbers. All lengths are integer nanometres; the
+//! manufacturing grid is 5 nm, so every value here is a multiple of 5.
+
+/// A GDS layer/datatype pair.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct GdsLayer {
+    pub layer: i16,
+    pub datatype: i16,
+}
+
+const fn gl(layer: i16, datatype: i16) -> GdsLayer {
+    GdsLayer { layer, datatype }
+}
+
+/// A drawn layer of the kit, by its kit name (`li1`, `met1`, `areaid.standardc`, ...).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Nwell,
+    Pwell,
+    Diff,
+    Tap,
+    Poly,
+    Licon1,
+    Npc,
+    Li1,
+    Mcon,
+    Met1,
+    Via,
+    Met2,
+    Nsdm,
+    Psdm,
+    Hvtp,
+    Lvtn,
+    AreaidStandardc,
+    PrBoundary,
+}
+
+impl Layer {
+    pub const ALL: [Layer; 18] = [
+        Layer::Nwell,
+        Layer::Pwell,
+        Layer::Diff,
+        Layer::Tap,
+        Layer::Poly,
+        Layer::Licon1,
+        Layer::Npc,
+        Layer::Li1,
+        Layer::Mcon,
+        Layer::Met1,
+        Layer::Via,
+        Layer::Met2,
+        Layer::Nsdm,
+        Layer::Psdm,
+        Layer::Hvtp,
+        Layer::Lvtn,
+        Layer::AreaidStandardc,
+        Layer::PrBoundary,
+    ];
+
+    /// The kit's name of the layer.
+    pub fn name(self) -> &'static str {
+        match self {
+            Layer::Nwell => "nwell",
+            Layer::Pwell => "pwell",
+            Layer::Diff => "diff",
+            Layer::Tap => "tap",
+            Layer::Poly => "poly",
+            Layer::Licon1 => "licon1",
+            Layer::Npc => "npc",
+            Layer::Li1 => "li1",
+            Layer::Mcon => "mcon",
+            Layer::Met1 => "met1",
+            Layer::Via => "via",
+            Layer::Met2 => "met2",
+            Layer::Nsdm => "nsdm",
+            Layer::Psdm => "psdm",
+            Layer::Hvtp => "hvtp",
+            Layer::Lvtn => "lvtn",
+            Layer::AreaidStandardc => "areaid.standardc",
+            Layer::PrBoundary => "prBoundary",
+        }
+    }
+
+    /// GDS layer/datatype of the drawing purpose (sky130A layer map).
+    pub fn drawing(self) -> GdsLayer {
+        match self {
+            Layer::Nwell => gl(64, 20),
+            Layer::Pwell => gl(64, 44),
+            Layer::Diff => gl(65, 20),
+            Layer::Tap => gl(65, 44),
+            Layer::Poly => gl(66, 20),
+            Layer::Licon1 => gl(66, 44),
+            Layer::Npc => gl(95, 20),
+            Layer::Li1 => gl(67, 20),
+            Layer::Mcon => gl(67, 44),
+            Layer::Met1 => gl(68, 20),
+            Layer::Via => gl(68, 44),
+            Layer::Met2 => gl(69, 20),
+            Layer::Nsdm => gl(93, 44),
+            Layer::Psdm => gl(94, 20),
+            Layer::Hvtp => gl(78, 44),
+            Layer::Lvtn => gl(125, 44),
+            Layer::AreaidStandardc => gl(81, 4),
+            Layer::PrBoundary => gl(235, 4),
+        }
+    }
+
+    /// GDS layer/datatype of the pin purpose, for layers that carry pins.
+    pub fn pin(self) -> Option<GdsLayer> {
+        match self {
+            Layer::Nwell => Some(gl(64, 16)),
+            Layer::Pwell => Some(gl(122, 16)),
+            Layer::Li1 => Some(gl(67, 16)),
+            Layer::Met1 => Some(gl(68, 16)),
+            Layer::Met2 => Some(gl(69, 16)),
+            _ => None,
+        }
+    }
+
+    /// GDS layer/datatype of the label (text) purpose.
+    pub fn label(self) -> Option<GdsLayer> {
+        match self {
+            Layer::Nwell => Some(gl(64, 5)),
+            Layer::Pwell => Some(gl(64, 59)),
+            Layer::Li1 => Some(gl(67, 5)),
+            Layer::Met1 => Some(gl(68, 5)),
+            Layer::Met2 => Some(gl(69, 5)),
+            _ => None,
+        }
+    }
+
+    /// The LEF layer name, for routing layers.
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Li1 => Some("li1"),
+            Layer::Met1 => Some("met1"),
+            Layer::Met2 => Some("met2"),
+            Layer::Mcon => Some("mcon"),
+            Layer::Via => Some("via"),
+            _ => None,
+        }
+    }
+}
+
+/// A transistor model of the kit.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum Device {
+    Nfet,
+    NfetLvt,
+    PfetHvt,
+}
+
+impl Device {
+    pub fn short_name(self) -> &'static str {
+        match self {
+            Device::Nfet => "nfet_01v8",
+            Device::NfetLvt => "nfet_01v8_lvt",
+            Device::PfetHvt => "pfet_01v8_hvt",
+        }
+    }
+    /// The full model name, as Magic's extraction and netgen expect it.
+    pub fn model(self) -> String {
+        format!("sky130_fd_pr__{}", self.short_name())
+    }
+    pub fn from_short_name(s: &str) -> Option<Device> {
+        [Device::Nfet, Device::NfetLvt, Device::PfetHvt]
+            .into_iter()
+            .find(|d| d.short_name() == s)
+    }
+    pub fn is_n(self) -> bool {
+        !matches!(self, Device::PfetHvt)
+    }
+    /// Smallest drawn width the library allows for this device.
+    pub fn min_width(self) -> i64 {
+        if self.is_n() {
+            RULES.nfet_min_w
+        } else {
+            RULES.diff_width
+        }
+    }
+}
+
+/// Design-rule values the generator relies on. Each field names its kit rule.
+#[derive(Debug, Clone, Copy)]
+pub struct Rules {
+    /// poly.1a: minimum poly width (also the minimum gate length).
+    pub poly_width: i64,
+    /// poly.2: poly spacing.
+    pub poly_space: i64,
+    /// poly.4: poly to diff spacing.
+    pub poly_diff_space: i64,
+    /// poly.7: diff extension past a gate.
+    pub diff_past_gate: i64,
+    /// poly.8: poly end-cap past diff.
+    pub poly_endcap: i64,
+    /// difftap.1: diff width.
+    pub diff_width: i64,
+    /// difftap.3: diff spacing.
+    pub diff_space: i64,
+    /// difftap.8: nwell enclosure of pdiff.
+    pub nwell_encl_pdiff: i64,
+    /// difftap.9: ndiff to nwell spacing.
+    pub ndiff_nwell_space: i64,
+    /// licon.1: licon size.
+    pub licon_size: i64,
+    /// licon.2: licon spacing.
+    pub licon_space: i64,
+    /// licon.5a: diff enclosure of licon.
+    pub diff_encl_licon: i64,
+    /// licon.5c: diff enclosure of licon on one of two adjacent sides.
+    pub diff_encl_licon_end: i64,
+    /// licon.8: poly enclosure of licon.
+    pub poly_encl_licon: i64,
+    /// licon.8a: poly enclosure of licon on one of two adjacent sides.
+    pub poly_encl_licon_end: i64,
+    /// licon.11: licon on diff to gate spacing.
+    pub licon_gate_space: i64,
+    /// licon.14: poly licon to diff spacing.
+    pub poly_licon_diff_space: i64,
+    /// licon.15: npc enclosure of poly licon.
+    pub npc_encl_licon: i64,
+    /// li.1: li1 width.
+    pub li_width: i64,
+    /// li.3: li1 spacing.
+    pub li_space: i64,
+    /// li.5: li1 enclosure of licon on one of two adjacent sides.
+    pub li_encl_licon_end: i64,
+    /// li.6: li1 minimum area (nm^2).
+    pub li_min_area: i64,
+    /// ct.1: mcon size.
+    pub mcon_size: i64,
+    /// ct.2: mcon spacing.
+    pub mcon_space: i64,
+    /// m1.1: met1 width.
+    pub met1_width: i64,
+    /// m1.2: met1 spacing.
+    pub met1_space: i64,
+    /// m1.4: met1 enclosure of mcon.
+    pub met1_encl_mcon: i64,
+    /// m1.5: met1 enclosure of mcon on one of two adjacent sides.
+    pub met1_encl_mcon_end: i64,
+    /// m1.6: met1 minimum area (nm^2).
+    pub met1_min_area: i64,
+    /// via.1a: via size.
+    pub via_size: i64,
+    /// via.2: via spacing.
+    pub via_space: i64,
+    /// via.4a: met1 enclosure of via.
+    pub met1_encl_via: i64,
+    /// via.5a: met1 enclosure of via on one of two adjacent sides.
+    pub met1_encl_via_end: i64,
+    /// m2.1: met2 width.
+    pub met2_width: i64,
+    /// m2.2: met2 spacing.
+    pub met2_space: i64,
+    /// m2.4 / m2.5: met2 enclosure of via, and on one of two adjacent sides.
+    pub met2_encl_via: i64,
+    pub met2_encl_via_end: i64,
+    /// nsd.1 / psd.1 / hvtp.1 / lvtn.1: implant and threshold-layer width.
+    pub implant_width: i64,
+    /// Library rule (not a kit rule): nfet width at least 0.36 um.
+    pub nfet_min_w: i64,
+    /// Library rule: gate length at least 0.15 um.
+    pub min_l: i64,
+}
+
+pub const RULES: Rules = Rules {
+    poly_width: 150,
+    poly_space: 210,
+    poly_diff_space: 75,
+    diff_past_gate: 250,
+    poly_endcap: 130,
+    diff_width: 150,
+    diff_space: 270,
+    nwell_encl_pdiff: 180,
+    ndiff_nwell_space: 340,
+    licon_size: 170,
+    licon_space: 170,
+    diff_encl_licon: 40,
+    diff_encl_licon_end: 60,
+    poly_encl_licon: 50,
+    poly_encl_licon_end: 80,
+    licon_gate_space: 55,
+    poly_licon_diff_space: 190,
+    npc_encl_licon: 100,
+    li_width: 170,
+    li_space: 170,
+    li_encl_licon_end: 80,
+    li_min_area: 56_100,
+    mcon_size: 170,
+    mcon_space: 190,
+    met1_width: 140,
+    met1_space: 140,
+    met1_encl_mcon: 30,
+    met1_encl_mcon_end: 60,
+    met1_min_area: 83_000,
+    via_size: 150,
+    via_space: 170,
+    met1_encl_via: 55,
+    met1_encl_via_end: 85,
+    met2_width: 140,
+    met2_space: 140,
+    met2_encl_via: 55,
+    met2_encl_via_end: 85,
+    implant_width: 380,
+    nfet_min_w: 360,
+    min_l: 150,
+};
+
+/// A cell template: the fixed frame every cell of a row kind is drawn in.
+#[derive(Debug, Clone)]
+pub struct Template {
+    /// SITE name in the LEF.
+    pub site: &'static str,
+    /// Site width (the cell width is a multiple of it).
+    pub site_width: i64,
+    /// Cell height.
+    pub height: i64,
+    /// Power rails: net name, centre y, and the rail's metal layer. Width is `rail_width`.
+    pub rails: Vec<Rail>,
+    /// met1 rail width.
+    pub rail_width: i64,
+    /// li1 rail half-height (li1 strip under each met1 rail).
+    pub li_rail_half: i64,
+    /// Well regions: nwell bands (y0, y1) drawn across the cell and `well_overhang` past its sides.
+    pub nwells: Vec<(i64, i64)>,
+    pub well_overhang: i64,
+    /// Implant bands across the cell: (layer, y0, y1).
+    pub implants: Vec<(Layer, i64, i64)>,
+    /// Device rows: where n and p diffusion may sit.
+    pub rows: Vec<DeviceRow>,
+}
+
+/// A power rail of a template.
+#[derive(Debug, Clone)]
+pub struct Rail {
+    pub net: &'static str,
+    pub y: i64,
+    pub layer: Layer,
+    /// LEF USE of the rail's pin.
+    pub use_: RailUse,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum RailUse {
+    Power,
+    Ground,
+}
+
+/// One band of devices: an n strip and a p strip between two rails.
+#[derive(Debug, Clone, Copy)]
+pub struct DeviceRow {
+    /// Edge of the n diffusion nearest its ground rail, and the farthest it may reach.
+    pub ndiff_base: i64,
+    pub ndiff_limit: i64,
+    /// Edge of the p diffusion nearest its power rail, and the farthest it may reach.
+    pub pdiff_base: i64,
+    pub pdiff_limit: i64,
+    /// +1 when the n strip is below the p strip, -1 when mirrored.
+    pub dir: i64,
+}
+
+/// Horizontal layout grid shared by every template: diffusion-contact and gate columns
+/// alternate at half the gate pitch.
+pub mod grid {
+    /// Gate-to-gate pitch (contacted poly pitch).
+    pub const GATE_PITCH: i64 = 480;
+    /// x of the first diffusion-contact column.
+    pub const FIRST_COLUMN: i64 = 280;
+    /// Gap kept between diffusion and the cell edge (half of difftap.3, rounded up to grid).
+    pub const DIFF_EDGE_GAP: i64 = 135;
+
+    /// x of column `i`: even columns are diffusion-contact columns, odd ones gates.
+    pub fn column_x(i: usize) -> i64 {
+        FIRST_COLUMN + (GATE_PITCH / 2) * i as i64
+    }
+}
+
+/// The single-height unithd template that abuts sky130_fd_sc_hd.
+pub fn unithd() -> Template {
+    Template {
+        site: "unithd",
+        site_width: 460,
+        height: 2720,
+        rails: vec![
+            Rail { net: "VGND", y: 0, layer: Layer::Met1, use_: RailUse::Ground },
+            Rail { net: "VPWR", y: 2720, layer: Layer::Met1, use_: RailUse::Power },
+        ],
+        rail_width: 480,
+        li_rail_half: 85,
+        nwells: vec![(1305, 2910)],
+        well_overhang: 190,
+        implants: vec![(Layer::Nsdm, -190, 1015), (Layer::Psdm, 1355, 2910), (Layer::Hvtp, 1250, 2720)],
+        rows: vec![DeviceRow { ndiff_base: 235, ndiff_limit: 965, pdiff_base: 2485, pdiff_limit: 1485, dir: 1 }],
+    }
+}
+
+/// The double-height template for level shifters and isolation cells: VGND on both outer
+/// rails, the high supply on the shared middle rail, the low supply (VDDL) on met2, and
+/// its own SITE so placers never mix it with single-height rows.
+pub fn double_height() -> Template {
+    let h = 2720;
+    Template {
+        site: "gatelabs_dbl",
+        site_width: 460,
+        height: 2 * h,
+        rails: vec![
+            Rail { net: "VGND", y: 0, layer: Layer::Met1, use_: RailUse::Ground },
+            Rail { net: "VPWR", y: h, layer: Layer::Met1, use_: RailUse::Power },
+            Rail { net: "VGND", y: 2 * h, layer: Layer::Met1, use_: RailUse::Ground },
+        ],
+        rail_width: 480,
+        li_rail_half: 85,
+        nwells: vec![(1305, 2 * h - 1305)],
+        well_overhang: 190,
+        implants: vec![
+            (Layer::Nsdm, -190, 1015),
+            (Layer::Psdm, 1355, 2 * h - 1355),
+            (Layer::Nsdm, 2 * h - 1015, 2 * h + 190),
+            (Layer::Hvtp, 1250, 2 * h - 1250),
+        ],
+        rows: vec![
+            DeviceRow { ndiff_base: 235, ndiff_limit: 965, pdiff_base: 2485, pdiff_limit: 1485, dir: 1 },
+            DeviceRow {
+                ndiff_base: 2 * h - 235,
+                ndiff_limit: 2 * h - 965,
+                pdiff_base: h + 235,
+                pdiff_limit: 2 * h - 1485,
+                dir: -1,
+            },
+        ],
+    }
+}
+
+/// Name of the met2 low-supply rail in the double-height template, and its centre y.
+pub const VDDL_NET: &str = "VDDL";
+
+impl Template {
+    /// Width of a cell of `sites` sites.
+    pub fn width(&self, sites: i64) -> i64 {
+        sites * self.site_width
+    }
+    /// Smallest number of sites whose width is at least `w`.
+    pub fn sites_for(&self, w: i64) -> i64 {
+        (w + self.site_width - 1) / self.site_width
+    }
+    /// Centre y of the VDDL met2 strip in the double-height template (inside the upper
+    /// half, clear of the met1 rails).
+    pub fn vddl_y(&self) -> Option<i64> {
+        (self.rails.len() == 3).then(|| self.height / 2 + self.height / 4)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_rule_value_is_on_the_manufacturing_grid() {
+        let r = RULES;
+        for v in [
+            r.poly_width, r.poly_space, r.poly_diff_space, r.diff_past_gate, r.poly_endcap, r.diff_width,
+            r.diff_space, r.licon_size, r.licon_space, r.diff_encl_licon, r.diff_encl_licon_end,
+            r.poly_encl_licon, r.poly_encl_licon_end, r.li_width, r.li_space, r.mcon_size, r.mcon_space,
+            r.met1_width, r.met1_space, r.via_size, r.via_space,
+        ] {
+            assert_eq!(v % 5, 0, "{v} is off the 5 nm grid");
+        }
+        assert_eq!(grid::GATE_PITCH % 10, 0);
+    }
+
+    #[test]
+    fn gate_pitch_fits_a_contact_between_gates() {
+        let r = RULES;
+        let between = grid::GATE_PITCH - r.poly_width;
+        assert!(between >= r.licon_size + 2 * r.licon_gate_space);
+        // two gate contacts side by side keep poly spacing
+        assert!(grid::GATE_PITCH - (r.licon_size + 2 * r.poly_encl_licon) >= r.poly_space);
+    }
+
+    #[test]
+    fn unithd_matches_the_kit_frame() {
+        let t = unithd();
+        assert_eq!(t.height, 2720);
+        assert_eq!(t.site_width, 460);
+        assert_eq!(t.rail_width, 480);
+        let row = t.rows[0];
+        assert!(t.nwells[0].0 + RULES.nwell_encl_pdiff <= row.pdiff_limit);
+        assert!(row.ndiff_limit + RULES.ndiff_nwell_space <= t.nwells[0].0);
+    }
+}
