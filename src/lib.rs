@@ -12,3 +12,7 @@
 //! - [`grade`]: the lab grader.
 pub mod tech;
 pub mod tool;
+pub mod symbolic;
+pub mod layout;
+pub mod write;
+pub mod build;

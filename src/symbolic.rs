@@ -1,0 +1,365 @@
+//! The symbolic stick source of a cell (`cells/<cell>/<cell>.sym`) and its parser.
+//!
+//! One statement per line, `#` starts a comment:
+//!
+//! ```text
+//! cell gatelabs__tg_1          # layout and subckt name
+//! template unithd              # unithd | double
+//! pins A:inout Y:inout EN EN_B  # signal pins on li1: name[:in|out|inout], default in
+//! # strip <n|p|n.lvt> w=<um> [l=<um>] [row=<k>] : <tokens>
+//! strip n w=0.42 : A EN Y
+//! strip p w=0.64 : . .  Y EN_B A
+//! ```
+//!
+//! Strip tokens run over the cell's columns from the left: even positions are
+//! diffusion nodes, odd positions gates. A diffusion token is a net (contacted),
+//! `~net` (uncontacted, for series stacks) or `.` (no diffusion); a gate token is
+//! the gate net or `.`. A gate column used by an n and a p strip must carry the
+//! same net (one poly line); split gates are not supported.
+use crate::tech::Device;
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+/// A parse error that names the file, the line and what was expected.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct SourceError {
+    pub file: PathBuf,
+    pub line: usize,
+    pub message: String,
+}
+
+impl fmt::Display for SourceError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "{}:{}: {}", self.file.display(), self.line, self.message)
+    }
+}
+
+impl std::error::Error for SourceError {}
+
+/// One diffusion position of a strip.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum DiffNode {
+    None,
+    Contacted(String),
+    Floating(String),
+}
+
+impl DiffNode {
+    pub fn net(&self) -> Option<&str> {
+        match self {
+            DiffNode::None => None,
+            DiffNode::Contacted(n) | DiffNode::Floating(n) => Some(n),
+        }
+    }
+}
+
+/// A row of devices sharing diffusion: `diff[i]` sits at contact column `2*i`,
+/// `gates[i]` at gate column `2*i+1`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Strip {
+    pub device: Device,
+    /// Drawn device width and length, nm.
+    pub w: i64,
+    pub l: i64,
+    /// Device row of the template (0 for single height).
+    pub row: usize,
+    pub diff: Vec<DiffNode>,
+    pub gates: Vec<Option<String>>,
+    /// Source line, for later error messages.
+    pub line: usize,
+}
+
+/// A transistor read off a strip.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Transistor {
+    pub device: Device,
+    pub w: i64,
+    pub l: i64,
+    pub gate: String,
+    pub left: String,
+    pub right: String,
+    /// Gate column index (odd).
+    pub column: usize,
+}
+
+impl Strip {
+    /// The transistors of the strip, left to right.
+    pub fn transistors(&self) -> Vec<Transistor> {
+        self.gates
+            .iter()
+            .enumerate()
+            .filter_map(|(i, g)| {
+                let gate = g.clone()?;
+                Some(Transistor {
+                    device: self.device,
+                    w: self.w,
+                    l: self.l,
+                    gate,
+                    left: self.diff[i].net()?.to_string(),
+                    right: self.diff.get(i + 1)?.net()?.to_string(),
+                    column: 2 * i + 1,
+                })
+            })
+            .collect()
+    }
+}
+
+/// Signal direction of a pin (LEF DIRECTION).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum PinDirection {
+    Input,
+    Output,
+    Inout,
+}
+
+/// A parsed symbolic cell.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SymbolicCell {
+    pub name: String,
+    pub template: String,
+    pub pins: Vec<String>,
+    /// Direction of each pin, in the order of `pins`.
+    pub directions: Vec<PinDirection>,
+    pub strips: Vec<Strip>,
+    pub file: PathBuf,
+}
+
+impl SymbolicCell {
+    /// Number of columns (contact and gate) the strips span.
+    pub fn columns(&self) -> usize {
+        self.strips.iter().map(|s| s.diff.len() * 2 - 1).max().unwrap_or(0)
+    }
+
+    pub fn transistors(&self) -> Vec<Transistor> {
+        self.strips.iter().flat_map(|s| s.transistors()).collect()
+    }
+
+    /// The gate net at gate column `col`, if any strip has one.
+    pub fn gate_at(&self, col: usize) -> Option<&str> {
+        self.strips
+            .iter()
+            .find_map(|s| s.gates.get(col / 2).and_then(|g| g.as_deref()))
+    }
+}
+
+/// Read and parse a symbolic source file.
+pub fn read(path: &Path) -> Result<SymbolicCell, SourceError> {
+    let text = std::fs::read_to_string(path).map_err(|e| SourceError {
+        file: path.to_path_buf(),
+        line: 0,
+        message: format!("cannot read: {e}"),
+    })?;
+    parse(&text, path)
+}
+
+fn um_to_nm(value: &str) -> Option<i64> {
+    let v: f64 = value.parse().ok()?;
+    let nm = (v * 1000.0).round() as i64;
+    (nm > 0 && nm % 5 == 0 && (v * 1000.0 - nm as f64).abs() < 1e-6).then_some(nm)
+}
+
+fn is_net_name(s: &str) -> bool {
+    let mut chars = s.chars();
+    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic())
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+/// Parse symbolic source text; `file` is only used in error messages.
+pub fn parse(text: &str, file: &Path) -> Result<SymbolicCell, SourceError> {
+    let err = |line: usize, message: String| SourceError { file: file.to_path_buf(), line, message };
+    let mut name = None;
+    let mut template = None;
+    let mut pins = Vec::new();
+    let mut directions = Vec::new();
+    let mut strips = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
+        let content = raw.split('#').next().unwrap_or("").trim();
+        if content.is_empty() {
+            continue;
+        }
+        let mut words = content.split_whitespace();
+        let keyword = words.next().unwrap_or_default();
+        match keyword {
+            "cell" => {
+                let n = words.next().ok_or_else(|| err(line, "expected a cell name after `cell`".into()))?;
+                if !n.starts_with("gatelabs__") || !is_net_name(n) {
+                    return Err(err(line, format!("expected a cell name like gatelabs__<name>, found `{n}`")));
+                }
+                name = Some(n.to_string());
+            }
+            "template" => {
+                let t = words.next().unwrap_or_default();
+                if t != "unithd" && t != "double" {
+                    return Err(err(line, format!("expected template `unithd` or `double`, found `{t}`")));
+                }
+                template = Some(t.to_string());
+            }
+            "pins" => {
+                for word in words {
+                    let (p, dir) = word.split_once(':').unwrap_or((word, "in"));
+                    if !is_net_name(p) {
+                        return Err(err(line, format!("expected a pin name (letters, digits, _), found `{p}`")));
+                    }
+                    directions.push(match dir {
+                        "in" => PinDirection::Input,
+                        "out" => PinDirection::Output,
+                        "inout" => PinDirection::Inout,
+                        d => return Err(err(line, format!("expected pin direction in, out or inout after `{p}:`, found `{d}`"))),
+                    });
+                    pins.push(p.to_string());
+                }
+            }
+            "strip" => strips.push(parse_strip(content, line).map_err(|m| err(line, m))?),
+            other => {
+                return Err(err(line, format!("expected `cell`, `template`, `pins` or `strip`, found `{other}`")))
+            }
+        }
+    }
+    let name = name.ok_or_else(|| err(1, "expected a `cell <name>` line".into()))?;
+    if strips.is_empty() {
+        return Err(err(text.lines().count().max(1), "expected at least one `strip` line".into()));
+    }
+    let cell = SymbolicCell { name, template: template.unwrap_or_else(|| "unithd".into()), pins, directions, strips, file: file.to_path_buf() };
+    check_gate_columns(&cell).map_err(|(line, m)| err(line, m))?;
+    Ok(cell)
+}
+
+fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
+    let (head, body) = content
+        .split_once(':')
+        .ok_or("expected `strip <n|p|n.lvt> w=<um> : <tokens>` with a `:` before the tokens")?;
+    let mut words = head.split_whitespace().skip(1);
+    let device = match words.next() {
+        Some("n") => Device::Nfet,
+        Some("n.lvt") => Device::NfetLvt,
+        Some("p") => Device::PfetHvt,
+        other => return Err(format!("expected strip kind `n`, `p` or `n.lvt`, found `{}`", other.unwrap_or(""))),
+    };
+    let (mut w, mut l, mut row) = (None, 150, 0usize);
+    for kv in words {
+        let (k, v) = kv.split_once('=').ok_or_else(|| format!("expected key=value, found `{kv}`"))?;
+        match k {
+            "w" => w = Some(um_to_nm(v).ok_or_else(|| format!("expected a width in um on the 5 nm grid, found `{v}`"))?),
+            "l" => l = um_to_nm(v).ok_or_else(|| format!("expected a length in um on the 5 nm grid, found `{v}`"))?,
+            "row" => row = v.parse().map_err(|_| format!("expected a row number, found `{v}`"))?,
+            _ => return Err(format!("expected `w=`, `l=` or `row=`, found `{k}=`")),
+        }
+    }
+    let w = w.ok_or("expected `w=<um>` on the strip")?;
+    if w < device.min_width() {
+        return Err(format!("{} width {} um is below the library minimum {} um", device.short_name(), w as f64 / 1000.0, device.min_width() as f64 / 1000.0));
+    }
+    if l < crate::tech::RULES.min_l {
+        return Err(format!("gate length {} um is below 0.15 um", l as f64 / 1000.0));
+    }
+    let tokens: Vec<&str> = body.split_whitespace().collect();
+    if tokens.is_empty() || tokens.len() % 2 == 0 {
+        return Err(format!("expected an odd number of tokens (diffusion, gate, diffusion, ...), found {}", tokens.len()));
+    }
+    let mut diff = Vec::new();
+    let mut gates = Vec::new();
+    for (i, t) in tokens.iter().enumerate() {
+        if i % 2 == 0 {
+            diff.push(match *t {
+                "." => DiffNode::None,
+                t if t.starts_with('~') && is_net_name(&t[1..]) => DiffNode::Floating(t[1..].to_string()),
+                t if is_net_name(t) => DiffNode::Contacted(t.to_string()),
+                t => return Err(format!("expected a diffusion token (net, ~net or .) at position {}, found `{t}`", i + 1)),
+            });
+        } else {
+            gates.push(match *t {
+                "." => None,
+                t if is_net_name(t) => Some(t.to_string()),
+                t => return Err(format!("expected a gate net or `.` at position {}, found `{t}`", i + 1)),
+            });
+        }
+    }
+    for (i, g) in gates.iter().enumerate() {
+        let both_sides = diff[i] != DiffNode::None && diff[i + 1] != DiffNode::None;
+        if g.is_some() && !both_sides {
+            return Err(format!("gate `{}` at position {} needs diffusion on both sides", g.as_deref().unwrap(), 2 * i + 2));
+        }
+        if g.is_none() && both_sides {
+            return Err(format!(
+                "diffusion at positions {} and {} is joined without a gate: put a gate net between them or break the strip with `. . .`",
+                2 * i + 1,
+                2 * i + 3
+            ));
+        }
+    }
+    for (i, d) in diff.iter().enumerate() {
+        if let DiffNode::Floating(n) = d {
+            let gated_left = i > 0 && gates[i - 1].is_some();
+            let gated_right = i < gates.len() && gates[i].is_some();
+            if !(gated_left && gated_right) {
+                return Err(format!("uncontacted diffusion `~{n}` at position {} must sit between two gates", 2 * i + 1));
+            }
+        }
+    }
+    Ok(Strip { device, w, l, row, diff, gates, line })
+}
+
+fn check_gate_columns(cell: &SymbolicCell) -> Result<(), (usize, String)> {
+    for (a_index, a) in cell.strips.iter().enumerate() {
+        for b in &cell.strips[a_index + 1..] {
+            if a.row != b.row {
+                continue;
+            }
+            if a.device.is_n() == b.device.is_n() {
+                return Err((b.line, format!("row {} already has a {} strip: one n and one p strip per row", b.row, if b.device.is_n() { "n" } else { "p" })));
+            }
+            for (i, (ga, gb)) in a.gates.iter().zip(&b.gates).enumerate() {
+                if let (Some(x), Some(y)) = (ga, gb) {
+                    if x != y {
+                        return Err((b.line, format!("gate column {} carries `{x}` on one strip and `{y}` on the other: split gates are not supported", 2 * i + 2)));
+                    }
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const TG: &str = "cell gatelabs__tg_1\npins A Y EN EN_B\nstrip n w=0.42 : A EN Y\nstrip p w=0.64 : . . Y EN_B A\n";
+
+    #[test]
+    fn parses_a_transmission_gate() {
+        let c = parse(TG, Path::new("tg.sym")).unwrap();
+        assert_eq!(c.name, "gatelabs__tg_1");
+        assert_eq!(c.columns(), 5);
+        let t = c.transistors();
+        assert_eq!(t.len(), 2);
+        assert_eq!((t[0].gate.as_str(), t[0].left.as_str(), t[0].right.as_str()), ("EN", "A", "Y"));
+        assert_eq!(t[1].device, Device::PfetHvt);
+        assert_eq!(t[1].column, 3);
+    }
+
+    fn error_of(text: &str) -> SourceError {
+        parse(text, Path::new("bad.sym")).unwrap_err()
+    }
+
+    #[test]
+    fn malformed_lines_name_file_line_and_expectation() {
+        let e = error_of("cell gatelabs__x\nstrip n w=0.42 : A EN\n");
+        assert_eq!(e.line, 2);
+        assert!(e.to_string().starts_with("bad.sym:2: expected an odd number"), "{e}");
+        let e = error_of("cell gatelabs__x\nstrip n w=0.30 : A EN Y\n");
+        assert!(e.message.contains("below the library minimum 0.36"), "{e}");
+        let e = error_of("cell gatelabs__x\nwires A\n");
+        assert_eq!(e.line, 2);
+        assert!(e.message.starts_with("expected `cell`"));
+        let e = error_of("cell gatelabs__x\nstrip n w=0.42 : A EN Y\nstrip p w=0.42 : A EB Y\n");
+        assert!(e.message.contains("split gates"), "{e}");
+        let e = error_of("cell gatelabs__x\nstrip n w=0.42 : A . Y\n");
+        assert!(e.message.contains("joined without a gate"), "{e}");
+        let e = error_of("cell gatelabs__x\nstrip n w=0.423 : A E Y\n");
+        assert!(e.message.contains("5 nm grid"), "{e}");
+        let e = error_of("pins A\n");
+        assert!(e.message.contains("`cell <name>`"));
+    }
+}

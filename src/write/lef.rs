@@ -1,0 +1,134 @@
+//! LEF writer (lef21): the macro is derived from the drawn shapes. SIZE and SITE come
+//! from the template, signal pins from the li1 shapes of each pin net, supply pins from
+//! the met1 rails, wells from the template, and everything else on li1/met1 becomes OBS.
+use crate::layout::{Layout, Rect};
+use crate::symbolic::PinDirection;
+use crate::tech::{Layer, RailUse};
+use lef21::*;
+use std::str::FromStr;
+
+fn um(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3)
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
+}
+
+fn layer_geometries(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: layer.to_string(),
+        geometries: rects.iter().map(rect).collect(),
+        vias: vec![],
+        except_pg_net: None,
+        spacing: None,
+        width: None,
+    }
+}
+
+fn pin(name: &str, direction: LefPinDirection, use_: LefPinUse, layer: &str, rects: Vec<Rect>, abutment: bool) -> LefPin {
+    LefPin {
+        name: name.to_string(),
+        ports: vec![LefPort { class: None, layers: vec![layer_geometries(layer, &rects)] }],
+        direction: Some(direction),
+        use_: Some(use_),
+        shape: abutment.then_some(LefPinShape::Abutment),
+        antenna_model: None,
+        antenna_attrs: vec![],
+        taper_rule: None,
+        net_expr: None,
+        supply_sensitivity: None,
+        ground_sensitivity: None,
+        must_join: None,
+        properties: None,
+    }
+}
+
+/// The LEF macro of a layout. `directions` pairs each signal pin with its direction.
+pub fn to_macro(layout: &Layout, directions: &[(String, PinDirection)]) -> LefMacro {
+    let rails = &layout.template.rails;
+    let is_rail = |n: &str| rails.iter().any(|r| r.net == n);
+    let mut pins = Vec::new();
+    for (name, dir) in directions {
+        let rects: Vec<Rect> = layout.net_shapes(Layer::Li1, name).map(|s| s.rect).collect();
+        let direction = match dir {
+            PinDirection::Input => LefPinDirection::Input,
+            PinDirection::Output => LefPinDirection::Output { tristate: false },
+            PinDirection::Inout => LefPinDirection::Inout,
+        };
+        pins.push(pin(name, direction, LefPinUse::Signal, "li1", rects, false));
+    }
+    let mut seen = Vec::new();
+    for rail in rails {
+        if seen.contains(&rail.net) {
+            continue;
+        }
+        seen.push(rail.net);
+        let rects: Vec<Rect> = layout.net_shapes(Layer::Met1, rail.net).map(|s| s.rect).filter(|r| r.x0 == 0 && r.x1 == layout.width).collect();
+        let use_ = if rail.use_ == RailUse::Power { LefPinUse::Power } else { LefPinUse::Ground };
+        pins.push(pin(rail.net, LefPinDirection::Inout, use_, "met1", rects, true));
+    }
+    let t = &layout.template;
+    let nwells: Vec<Rect> = t.nwells.iter().map(|&(y0, y1)| Rect::new(-t.well_overhang, y0, layout.width + t.well_overhang, y1)).collect();
+    pins.push(pin("VPB", LefPinDirection::Inout, LefPinUse::Power, "nwell", nwells, false));
+    let pwell = t.implants.iter().filter(|(l, _, _)| *l == Layer::Nsdm).map(|&(_, y0, y1)| Rect::new(0, y0.max(0), layout.width, y1.min(t.height))).collect();
+    pins.push(pin("VNB", LefPinDirection::Inout, LefPinUse::Ground, "pwell", pwell, false));
+    pins.sort_by(|a, b| a.name.cmp(&b.name));
+
+    let signal: Vec<&str> = directions.iter().map(|(n, _)| n.as_str()).collect();
+    let mut obs = Vec::new();
+    for layer in [Layer::Li1, Layer::Met1] {
+        let rects: Vec<Rect> = layout
+            .shapes
+            .iter()
+            .filter(|s| s.layer == layer)
+            .filter(|s| match s.net.as_deref() {
+                Some(n) if signal.contains(&n) && layer == Layer::Li1 => false,
+                Some(n) if is_rail(n) && layer == Layer::Met1 => false,
+                _ => true,
+            })
+            .map(|s| s.rect)
+            .collect();
+        if !rects.is_empty() {
+            obs.push(layer_geometries(layer.lef_name().unwrap(), &rects));
+        }
+    }
+    LefMacro {
+        name: layout.name.clone(),
+        pins,
+        obs,
+        class: Some(LefMacroClass::Core { tp: None }),
+        foreign: Some(LefForeign { cell_name: layout.name.clone(), pt: None, orient: None }),
+        origin: Some(LefPoint::new(um(0), um(0))),
+        size: Some((um(layout.width), um(t.height))),
+        symmetry: Some(vec![LefSymmetry::X, LefSymmetry::Y]),
+        site: Some(t.site.to_string()),
+        source: None,
+        fixed_mask: None,
+        eeq: None,
+        density: None,
+        properties: None,
+    }
+}
+
+/// LEF text of a library of macros. lef21 writes `MACRO name ;`, which OpenROAD and lef21
+/// itself reject, so the stray `;` is removed.
+pub fn to_string(macros: Vec<LefMacro>) -> anyhow::Result<String> {
+    let lib = LefLibrary {
+        macros,
+        version: Some(LefDecimal::from_str("5.7")?),
+        bus_bit_chars: Some(('[', ']')),
+        divider_char: Some('/'),
+        ..Default::default()
+    };
+    let text = lib.to_string().map_err(|e| anyhow::anyhow!("LEF write failed: {e}"))?;
+    Ok(text
+        .lines()
+        .map(|l| match l.trim_start().strip_prefix("MACRO ") {
+            Some(rest) if rest.ends_with(" ;") => format!("MACRO {}", rest.trim_end_matches(" ;")),
+            _ => l.to_string(),
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n")
+}

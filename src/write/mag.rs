@@ -1,0 +1,33 @@
+//! Magic .mag view: Magic reads the GDS we wrote and saves the cell, so the .mag holds
+//! Magic's own device, contact and port types exactly as Magic would draw them.
+use crate::tool;
+use std::path::Path;
+use std::time::Duration;
+
+/// Write `<dir>/<top>.mag` from `gds` (both absolute or relative to the current directory).
+pub fn from_gds(gds: &Path, top: &str, dir: &Path) -> anyhow::Result<()> {
+    std::fs::create_dir_all(dir)?;
+    let gds = std::fs::canonicalize(gds)?;
+    let script = dir.join(format!("{top}.to_mag.tcl"));
+    std::fs::write(
+        &script,
+        format!(
+            "gds readonly false\ngds rescale false\ngds read {gds}\nload {top}\nsave {top}.mag.partial\nputs \"GATELABS_SAVED\"\nquit -noprompt\n",
+            gds = gds.display()
+        ),
+    )?;
+    let rc = tool::magicrc();
+    let run = tool::run(
+        "magic",
+        &["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), script.file_name().unwrap().to_str().unwrap()],
+        dir,
+        Duration::from_secs(60),
+    )?;
+    let partial = dir.join(format!("{top}.mag.partial.mag"));
+    if run.timed_out || !run.stdout.contains("GATELABS_SAVED") || !partial.exists() {
+        anyhow::bail!("magic could not convert {} to .mag:\n{}", gds.display(), run.text());
+    }
+    std::fs::rename(&partial, dir.join(format!("{top}.mag")))?;
+    std::fs::remove_file(&script)?;
+    Ok(())
+}
