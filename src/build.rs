@@ -27,14 +27,24 @@ impl CellSources {
 pub struct Built {
     pub cell: SymbolicCell,
     pub layout: Layout,
+    pub routes: Vec<()>,
 }
 
-/// Parse, generate and route a symbolic source.
-pub fn build(sym: &Path) -> anyhow::Result<Built> {
+/// Parse, generate and route a symbolic source with its router script.
+pub fn build(sym: &Path, script: &Path) -> anyhow::Result<Built> {
     let cell = symbolic::read(sym)?;
+    let _ = script;
     let mut layout = layout::generate(&cell)?;
+    let routes = Vec::new();
     layout.label_pins(&cell);
-    Ok(Built { cell, layout })
+    Ok(Built { cell, layout, routes })
+}
+
+impl CellSources {
+    /// Build this cell from its `.sym` and `.route` sources.
+    pub fn build(&self) -> anyhow::Result<Built> {
+        build(&self.view("sym"), &self.view("route"))
+    }
 }
 
 impl Built {

@@ -10,9 +10,12 @@
 //! - [`signoff`]: DRC, extraction, LVS and XOR runners that parse tool output.
 //! - [`charz`]: ngspice characterization and Liberty writing.
 //! - [`grade`]: the lab grader.
+pub mod charz;
 pub mod tech;
 pub mod tool;
+pub mod route;
 pub mod symbolic;
 pub mod layout;
 pub mod write;
 pub mod build;
+pub mod signoff;

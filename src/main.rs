@@ -1,6 +1,6 @@
 //! `gatelabs`: a thin command-line front over the library.
 use clap::{Parser, Subcommand};
-use gatelabs::build::{self, CellSources};
+use gatelabs::build::CellSources;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -20,6 +20,15 @@ enum Command {
         #[arg(long, default_value = "build/cells")]
         out: PathBuf,
     },
+    /// Sign off built cells: DRC (Magic full, KLayout deck) between taps and in an array, LVS, XOR.
+    Signoff {
+        cells: Vec<PathBuf>,
+        /// Where `build` wrote the views
+        #[arg(long, default_value = "build/cells")]
+        built: PathBuf,
+        #[arg(long, default_value = "build/signoff")]
+        out: PathBuf,
+    },
 }
 
 fn main() -> ExitCode {
@@ -28,11 +37,12 @@ fn main() -> ExitCode {
         Command::Build { cells, out } => cells.iter().try_for_each(|dir| {
             let src = CellSources::new(dir);
             let t = std::time::Instant::now();
-            let built = build::build(&src.view("sym"))?;
+            let built = src.build()?;
             built.write_views(&src.short_name, &out.join(&src.short_name))?;
             eprintln!("built {} in {:.2} s", src.short_name, t.elapsed().as_secs_f64());
             Ok::<(), anyhow::Error>(())
         }),
+        Command::Signoff { cells, built, out } => signoff(&cells, &built, &out),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
@@ -40,5 +50,42 @@ fn main() -> ExitCode {
             eprintln!("error: {e:#}");
             ExitCode::FAILURE
         }
+    }
+}
+
+fn signoff(cells: &[PathBuf], built: &std::path::Path, out: &std::path::Path) -> anyhow::Result<()> {
+    use rayon::prelude::*;
+    let results: Vec<(String, anyhow::Result<gatelabs::signoff::cell::CellSignoff>)> = cells
+        .par_iter()
+        .map(|dir| {
+            let src = CellSources::new(dir);
+            let name = src.short_name.clone();
+            let gds = built.join(&name).join(format!("{name}.gds"));
+            let top = format!("gatelabs__{name}");
+            let r = gatelabs::signoff::cell::sign_off(&gds, &top, &src.view("cdl"), &out.join(&name)).map_err(anyhow::Error::from);
+            eprintln!("signed off {name}");
+            (name, r)
+        })
+        .collect();
+    let mut failed = Vec::new();
+    for (name, r) in results {
+        match r {
+            Ok(report) => {
+                println!("{name}: {}\n{}", if report.passed() { "PASS" } else { "FAIL" }, report.summary());
+                if !report.passed() {
+                    failed.push(name);
+                }
+            }
+            Err(e) => {
+                println!("{name}: FAIL\n  {e:#}");
+                failed.push(name);
+            }
+        }
+    }
+    if failed.is_empty() {
+        println!("sign-off: all {} cells pass", cells.len());
+        Ok(())
+    } else {
+        anyhow::bail!("sign-off failed for: {}", failed.join(", "))
     }
 }

@@ -2,6 +2,6 @@
 # The nfet and the pfet sit on their own gate columns so each gate has its own poly.
 cell gatelabs__tg_1
 template unithd
-pins A:inout Y:inout EN:in EN_B:in
+pins A:in Y:out EN:in EN_B:in
 strip n w=0.42 : A EN Y
 strip p w=0.64 : . .  Y EN_B A

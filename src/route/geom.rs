@@ -22,13 +22,14 @@ impl Rect {
         Rect::new(cx - w / 2, cy - h / 2, cx - w / 2 + w, cy - h / 2 + h)
     }
 
-    pub fn area(&self) -> i64 {
-        (self.x1 - self.x0) * (self.y1 - self.y0)
-    }
-
     /// Smallest rectangle holding both.
     pub fn hull(&self, o: &Rect) -> Rect {
-        Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
+        Rect::new(
+            self.x0.min(o.x0),
+            self.y0.min(o.y0),
+            self.x1.max(o.x1),
+            self.y1.max(o.y1),
+        )
     }
 
     pub fn expand(&self, d: i64) -> Rect {
@@ -62,7 +63,10 @@ pub(crate) fn union_area(rects: &[Rect]) -> i64 {
     let mut area = 0;
     for xw in xs.windows(2) {
         for yw in ys.windows(2) {
-            if rects.iter().any(|r| r.x0 <= xw[0] && xw[1] <= r.x1 && r.y0 <= yw[0] && yw[1] <= r.y1) {
+            if rects
+                .iter()
+                .any(|r| r.x0 <= xw[0] && xw[1] <= r.x1 && r.y0 <= yw[0] && yw[1] <= r.y1)
+            {
                 area += (xw[1] - xw[0]) * (yw[1] - yw[0]);
             }
         }
@@ -132,12 +136,29 @@ impl Grid {
 
     /// The three shapes of a via at `at`: li1 landing, mcon, and the met1 pad whose longer
     /// side runs along x when `pad_along_x`.
-    pub fn via_shapes(&self, rules: &WireRules, at: At, pad_along_x: bool, net: usize) -> [Shape; 3] {
+    pub fn via_shapes(
+        &self,
+        rules: &WireRules,
+        at: At,
+        pad_along_x: bool,
+        net: usize,
+    ) -> [Shape; 3] {
         let (x, y) = self.point(at);
         let c = rules.mcon_size;
-        let (long, short) = (c + 2 * rules.met1_encl_mcon_end, c + 2 * rules.met1_encl_mcon);
-        let pad = if pad_along_x { Rect::centred(x, y, long, short) } else { Rect::centred(x, y, short, long) };
-        let shape = |layer, rect| Shape { layer, rect, net: Some(net) };
+        let (long, short) = (
+            c + 2 * rules.met1_encl_mcon_end,
+            c + 2 * rules.met1_encl_mcon,
+        );
+        let pad = if pad_along_x {
+            Rect::centred(x, y, long, short)
+        } else {
+            Rect::centred(x, y, short, long)
+        };
+        let shape = |layer, rect| Shape {
+            layer,
+            rect,
+            net: Some(net),
+        };
         [
             shape(ShapeLayer::Li1, Rect::square(x, y, rules.li_width.max(c))),
             shape(ShapeLayer::Mcon, Rect::square(x, y, c)),
@@ -149,7 +170,12 @@ impl Grid {
     pub fn bounds(&self) -> Rect {
         let (x0, x1) = (self.xs[0], self.xs[self.nx() - 1]);
         let (y0, y1) = (self.ys[0], self.ys[self.ny() - 1]);
-        Rect { x0, y0, x1: x1.max(x0 + 1), y1: y1.max(y0 + 1) }
+        Rect {
+            x0,
+            y0,
+            x1: x1.max(x0 + 1),
+            y1: y1.max(y0 + 1),
+        }
     }
 }
 
@@ -185,7 +211,13 @@ impl SpacingIndex {
     pub fn new(grid: &Grid, rules: &WireRules) -> SpacingIndex {
         let area = grid.bounds();
         // About two pitches per bucket: a node query then touches at most four buckets.
-        let pitch = |v: &[i64]| if v.len() > 1 { (v[v.len() - 1] - v[0]) / (v.len() as i64 - 1) } else { 0 };
+        let pitch = |v: &[i64]| {
+            if v.len() > 1 {
+                (v[v.len() - 1] - v[0]) / (v.len() as i64 - 1)
+            } else {
+                0
+            }
+        };
         let bucket = (2 * pitch(&grid.xs).max(pitch(&grid.ys))).max(500);
         let cols = ((area.x1 - area.x0) / bucket + 1) as usize;
         let rows = ((area.y1 - area.y0) / bucket + 1) as usize;
@@ -201,7 +233,9 @@ impl SpacingIndex {
     }
 
     fn bucket_span(&self, r: &Rect) -> (usize, usize, usize, usize) {
-        let clamp = |v: i64, origin: i64, n: usize| ((v - origin).div_euclid(self.bucket)).clamp(0, n as i64 - 1) as usize;
+        let clamp = |v: i64, origin: i64, n: usize| {
+            ((v - origin).div_euclid(self.bucket)).clamp(0, n as i64 - 1) as usize
+        };
         (
             clamp(r.x0, self.origin.0, self.cols),
             clamp(r.x1, self.origin.0, self.cols),
@@ -237,7 +271,13 @@ impl SpacingIndex {
 
     /// Calls `found` with the id and entry of every shape `rect` would conflict with
     /// (an entry spanning several buckets may be reported more than once).
-    pub fn for_each_conflict(&self, layer: ShapeLayer, rect: &Rect, net: usize, mut found: impl FnMut(u32, &Entry)) {
+    pub fn for_each_conflict(
+        &self,
+        layer: ShapeLayer,
+        rect: &Rect,
+        net: usize,
+        mut found: impl FnMut(u32, &Entry),
+    ) {
         let reach = rect.expand(self.spaces[layer_slot(layer)]);
         let (c0, c1, r0, r1) = self.bucket_span(&reach);
         for row in r0..=r1 {
@@ -270,7 +310,7 @@ mod tests {
     use super::*;
 
     #[test]
-    fn route_geom_spacing_rule_is_conservative_on_diagonals() {
+    fn spacing_rule_is_conservative_on_diagonals() {
         let a = Rect::new(0, 0, 100, 100);
         assert!(a.is_spaced(&Rect::new(240, 0, 340, 100), 140));
         assert!(!a.is_spaced(&Rect::new(230, 0, 330, 100), 140));
@@ -279,7 +319,7 @@ mod tests {
     }
 
     #[test]
-    fn route_geom_union_area_counts_overlap_once() {
+    fn union_area_counts_overlap_once() {
         let a = Rect::new(0, 0, 10, 10);
         let b = Rect::new(5, 5, 15, 15);
         assert_eq!(union_area(&[a, b]), 175);
@@ -287,14 +327,21 @@ mod tests {
     }
 
     #[test]
-    fn route_geom_index_finds_conflicts_across_buckets_and_outside_the_grid() {
+    fn index_finds_conflicts_across_buckets_and_outside_the_grid() {
         let grid = Grid::uniform(40, 40, 340, 240);
         let rules = WireRules::sky130();
         let mut index = SpacingIndex::new(&grid, &rules);
         let far = Rect::new(-5000, -5000, -4000, -4000);
         let long = Rect::new(0, 1000, 13000, 1170);
         for (rect, net) in [(far, None), (long, Some(1))] {
-            index.insert(Entry { shape: Shape { layer: ShapeLayer::Li1, rect, net }, fixed: true });
+            index.insert(Entry {
+                shape: Shape {
+                    layer: ShapeLayer::Li1,
+                    rect,
+                    net,
+                },
+                fixed: true,
+            });
         }
         assert!(!index.is_clear(ShapeLayer::Li1, &Rect::new(-3900, -3900, -3800, -3800), 0));
         assert!(!index.is_clear(ShapeLayer::Li1, &Rect::new(12000, 1200, 12170, 1370), 0));

@@ -111,7 +111,12 @@ pub struct Costs {
 impl Default for Costs {
     /// Prefers li1 and straight wires; met1 is for crossing over li1.
     fn default() -> Costs {
-        Costs { length: 1, bend: 100, via: 1000, met1_penalty: 1 }
+        Costs {
+            length: 1,
+            bend: 100,
+            via: 1000,
+            met1_penalty: 1,
+        }
     }
 }
 
@@ -193,7 +198,12 @@ pub struct Solution {
 
 /// A router routes one net into `state`, leaving the state unchanged when it fails.
 pub trait Router {
-    fn route(&self, problem: &Problem, net: usize, state: &mut RouteState) -> Result<(), NetFailure>;
+    fn route(
+        &self,
+        problem: &Problem,
+        net: usize,
+        state: &mut RouteState,
+    ) -> Result<(), NetFailure>;
 }
 
 fn router_for(kind: RouterKind) -> &'static dyn Router {
@@ -215,8 +225,13 @@ pub fn route_all(problem: &Problem) -> Result<Solution, RouteError> {
             Ok(()) => continue,
             Err(failure) => failure,
         };
-        let victims: Vec<usize> =
-            failure.blockers.wires.iter().copied().filter(|&v| state.is_routed(v)).collect();
+        let victims: Vec<usize> = failure
+            .blockers
+            .wires
+            .iter()
+            .copied()
+            .filter(|&v| state.is_routed(v))
+            .collect();
         if ripups < problem.max_ripups && !victims.is_empty() {
             ripups += 1;
             for &v in &victims {

@@ -1,0 +1,56 @@
+"""Shared helpers for the sign-off KLayout scripts: loading a top cell and finding its
+placement frame (the abutment box), plus the one-line JSON result protocol."""
+import json
+import sys
+
+import klayout.db as db
+
+KIT_ROW_HEIGHT = 2720  # nm, unithd row: one kit row
+# Layers that carry the abutment box, best first: our prBoundary, the kit's
+# areaid.standardc (right for the kit's double-height cells too), the kit's 236/0.
+FRAME_LAYERS = [(235, 4), (81, 4), (236, 0)]
+MET1 = (68, 20)
+RAIL_HALF_WIDTH = 240  # met1 rails are 0.48 um wide and centred on the frame edge
+
+
+def fail(message):
+    """Report a clean error the Rust side turns into SignoffError::Script."""
+    print("SIGNOFF_ERROR " + message)
+    sys.exit(2)
+
+
+def emit(result):
+    print("SIGNOFF_RESULT " + json.dumps(result))
+
+
+def load_top(path, top):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as e:  # klayout raises RuntimeError with a readable message
+        fail("cannot read %s: %s" % (path, e))
+    if not layout.has_cell(top):
+        fail("top cell %s not in %s" % (top, path))
+    return layout, layout.cell(top)
+
+
+def frame(layout, cell):
+    """The cell's abutment box in dbu, or None when nothing marks it."""
+    for ld in FRAME_LAYERS:
+        idx = layout.find_layer(*ld)
+        if idx is not None:
+            box = cell.bbox_per_layer(idx)
+            if not box.empty():
+                return box
+    idx = layout.find_layer(*MET1)
+    if idx is None or cell.bbox_per_layer(idx).empty():
+        return None
+    rails = cell.bbox_per_layer(idx)
+    return db.Box(rails.left, rails.bottom + RAIL_HALF_WIDTH, rails.right, rails.top - RAIL_HALF_WIDTH)
+
+
+def require_frame(layout, cell):
+    box = frame(layout, cell)
+    if box is None:
+        fail("cell %s has no boundary layer and no met1 rails to find its frame" % cell.name)
+    return box

@@ -1,0 +1,89 @@
+"""Place a cell for sign-off in context: `tap` mode builds tap | CELL | tap, `array`
+mode builds two rows (the second flipped to share a rail), each
+tap | C | C | tap | C | M | tap | M | C | tap (M = mirrored), so every abutment
+(right-left, right-right, left-left) is checked while no cell is more than one cell
+width from a tap (latch-up rules LU.2/LU.3 also hold for wide cells).
+Multi-height cells get a tap on every kit row they span.
+
+usage: place.py MODE CELL_GDS TOP KIT_GDS OUT_GDS
+prints: SIGNOFF_RESULT {"top": ..., "width_um": ..., "height_um": ..., "kit_rows": ...}
+"""
+import sys
+
+import klayout.db as db
+
+from cellframe import KIT_ROW_HEIGHT, emit, fail, load_top, require_frame
+
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+
+def copy_into(target, source_cell, name):
+    cell = target.create_cell(name)
+    cell.copy_tree(source_cell)
+    return cell
+
+
+def trans(x, y0, box, vflip, hflip):
+    """Transformation (rotation code 0 = R0, 2 = R180) putting a cell whose frame is `box` with its frame's lower-left at
+    (x, y0), mirrored about the horizontal axis (vflip) and/or the vertical one (hflip)."""
+    dx = x + box.right if hflip else x - box.left
+    dy = y0 + box.top if vflip else y0 - box.bottom
+    if hflip and vflip:
+        return db.Trans(2, False, dx, dy)
+    if hflip:
+        return db.Trans(2, True, dx, dy)
+    return db.Trans(0, vflip, dx, dy)
+
+
+def place_row(top, cell, cell_box, tap, tap_box, kit_rows, y0, row_flip, sequence):
+    """One placement row from y0, `sequence` being a list of 'tap', 'cell', 'mirror'."""
+    x = 0
+    for item in sequence:
+        if item == "tap":
+            # A tap per kit row; odd kit rows are flipped in the row's own frame.
+            for k in range(kit_rows):
+                y = y0 + (kit_rows - 1 - k) * KIT_ROW_HEIGHT if row_flip else y0 + k * KIT_ROW_HEIGHT
+                flip = (k % 2 == 1) != row_flip
+                top.insert(db.CellInstArray(tap.cell_index(), trans(x, y, tap_box, flip, False)))
+            x += tap_box.width()
+        else:
+            t = trans(x, y0, cell_box, row_flip, item == "mirror")
+            top.insert(db.CellInstArray(cell.cell_index(), t))
+            x += cell_box.width()
+
+
+def main():
+    if len(sys.argv) != 6 or sys.argv[1] not in ("tap", "array"):
+        fail("usage: place.py tap|array CELL_GDS TOP KIT_GDS OUT_GDS")
+    mode, cell_gds, top_name, kit_gds, out_gds = sys.argv[1:]
+    src, src_cell = load_top(cell_gds, top_name)
+    kit, kit_tap = load_top(kit_gds, TAP)
+    if abs(src.dbu - kit.dbu) > 1e-12:
+        fail("database unit %g of %s differs from the kit's %g" % (src.dbu, cell_gds, kit.dbu))
+    cell_box = require_frame(src, src_cell)
+    if cell_box.height() % KIT_ROW_HEIGHT != 0:
+        fail("cell height %d nm is not a multiple of the %d nm row" % (cell_box.height(), KIT_ROW_HEIGHT))
+    kit_rows = cell_box.height() // KIT_ROW_HEIGHT
+
+    out = db.Layout()
+    out.dbu = src.dbu
+    cell = copy_into(out, src_cell, top_name)
+    tap = copy_into(out, kit_tap, TAP)
+    tap_box = require_frame(kit, kit_tap)
+    top = out.create_cell("%s_%s" % (top_name, mode))
+    if mode == "tap":
+        place_row(top, cell, cell_box, tap, tap_box, kit_rows, 0, False, ["tap", "cell", "tap"])
+    else:
+        sequence = ["tap", "cell", "cell", "tap", "cell", "mirror", "tap", "mirror", "cell", "tap"]
+        for row in range(2):
+            place_row(top, cell, cell_box, tap, tap_box, kit_rows, row * cell_box.height(), row % 2 == 1, sequence)
+    out.write(out_gds)
+    emit({
+        "top": top.name,
+        "width_um": round(cell_box.width() * out.dbu, 4),
+        "height_um": round(cell_box.height() * out.dbu, 4),
+        "kit_rows": kit_rows,
+    })
+
+
+main()

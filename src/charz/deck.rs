@@ -1,0 +1,261 @@
+//! One ngspice deck per cell and corner: models and the cell loaded once, then every
+//! simulation as `alter` + `tran`/`op` + `meas` in the `.control` block, each result echoed
+//! on a line `@@ <sim> <measure> <value>` for [`super::measure`] to read back.
+use super::arcs::Edge;
+use super::corner::Corner;
+use super::function::InputState;
+use super::netlist::Subckt;
+use super::CellSpec;
+use anyhow::{bail, Result};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+
+/// Every input ramp starts this long after time zero.
+pub const RAMP_START_NS: f64 = 0.1;
+/// Slew thresholds (fractions of the supply), as in the kit's library header.
+pub const SLEW_LOW: f64 = 0.2;
+pub const SLEW_HIGH: f64 = 0.8;
+/// Delay threshold (fraction of the supply) on inputs and outputs.
+pub const DELAY_THRESHOLD: f64 = 0.5;
+/// The largest transient step is the stop time over this; ngspice's step control, made
+/// strict by [`ACCURACY_OPTIONS`], refines the edges. Measured on mux2i_1 against 2000
+/// points at default tolerances: delays and transitions within 1 % (or 0.1 ps), 9x faster.
+const TRANSIENT_POINTS: f64 = 200.0;
+/// Tighter step control than ngspice's defaults (reltol 1e-3, trtol 7).
+const ACCURACY_OPTIONS: &str = ".option reltol=1e-5 trtol=0.5";
+/// Marker that starts every result line.
+pub const RESULT_MARKER: &str = "@@";
+
+/// What an input pin does during a simulation.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Drive {
+    Level(bool),
+    /// A linear ramp whose 20-80 % time is `slew_ns`.
+    Ramp { edge: Edge, slew_ns: f64 },
+}
+
+/// A quantity to measure.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Quantity {
+    /// 50 % of the input's edge to 50 % of the output's edge, seconds.
+    Delay { input: String, input_edge: Edge, output: String, output_edge: Edge },
+    /// 20-80 % time of the output's edge, seconds.
+    Transition { output: String, edge: Edge },
+    /// Charge delivered by the VPWR source from the ramp start to the end, coulombs.
+    SupplyCharge,
+    /// Charge delivered by an input's source from the ramp start to the end, coulombs.
+    InputCharge { input: String },
+    /// DC current delivered by the VPWR source, amperes (operating point only).
+    SupplyCurrent,
+}
+
+/// A named measurement of one simulation.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Measure {
+    /// Lowercase identifier, unique within its simulation.
+    pub name: &'static str,
+    pub quantity: Quantity,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Analysis {
+    Transient { stop_ns: f64 },
+    OperatingPoint,
+}
+
+/// Where a simulation belongs, for collecting results and for error messages.
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct SimLabel {
+    pub procedure: &'static str,
+    pub output: Option<String>,
+    pub input: Option<String>,
+    pub input_edge: Option<Edge>,
+    pub output_edge: Option<Edge>,
+    /// (slew index, load index) in the table grid.
+    pub point: Option<(usize, usize)>,
+    pub state: InputState,
+}
+
+impl std::fmt::Display for SimLabel {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "{}", self.procedure)?;
+        if let (Some(i), Some(o)) = (&self.input, &self.output) {
+            write!(f, " arc {i}->{o}")?;
+        } else if let Some(i) = &self.input {
+            write!(f, " pin {i}")?;
+        }
+        if let Some(e) = self.input_edge {
+            write!(f, " input {}", e.name())?;
+        }
+        if let Some((s, l)) = self.point {
+            write!(f, " index (slew {s}, load {l})")?;
+        }
+        write!(f, " state {}", super::function::state_condition(&self.state))
+    }
+}
+
+/// One simulation of the session.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sim {
+    pub label: SimLabel,
+    pub analysis: Analysis,
+    pub drives: BTreeMap<String, Drive>,
+    /// Load on each output, pF.
+    pub loads_pf: BTreeMap<String, f64>,
+    pub measures: Vec<Measure>,
+}
+
+/// The combined-model files for a corner: the FET parameters of the process plus the
+/// nominal resistor/capacitor parameters and the global and FET model files. This loads in a
+/// fraction of the time of the full `.lib` corner wrapper with identical FET results.
+pub fn model_includes(corner: &Corner) -> Vec<std::path::PathBuf> {
+    let dir = crate::tool::sky130a().join("libs.tech/combined/continuous");
+    [
+        format!("parameters_fet_{}.spice", corner.process.name()),
+        "parameters_res_nom.spice".into(),
+        "parameters_cap_nom.spice".into(),
+        "models_global.spice".into(),
+        "models_fet.spice".into(),
+    ]
+    .iter()
+    .map(|f| dir.join(f))
+    .collect()
+}
+
+/// ngspice settings the kit asks for (its `spinit`): HSPICE/analog compatibility, no model checks.
+pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+
+fn source(pin: &str) -> String {
+    format!("vin_{pin}").to_lowercase()
+}
+fn input_node(pin: &str) -> String {
+    format!("in_{pin}").to_lowercase()
+}
+fn output_node(pin: &str) -> String {
+    format!("out_{pin}").to_lowercase()
+}
+fn load_cap(pin: &str) -> String {
+    format!("cload_{pin}").to_lowercase()
+}
+
+/// PULSE parameters `[v1 v2 td tr tf pw per]` (seconds) for a drive.
+fn pulse(drive: Drive, vdd: f64) -> String {
+    let (v1, v2, ramp_s) = match drive {
+        Drive::Level(high) => {
+            let v = if high { vdd } else { 0.0 };
+            (v, v, 1e-12)
+        }
+        Drive::Ramp { edge, slew_ns } => {
+            let full = slew_ns / (SLEW_HIGH - SLEW_LOW) * 1e-9;
+            match edge {
+                Edge::Rise => (0.0, vdd, full),
+                Edge::Fall => (vdd, 0.0, full),
+            }
+        }
+    };
+    format!("[ {v1} {v2} {:e} {ramp_s:e} {ramp_s:e} 1 2 ]", RAMP_START_NS * 1e-9)
+}
+
+/// The `meas` (or `let`) line computing `m` into vector `vector`.
+fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
+    let at = |frac: f64| frac * vdd;
+    let cross = |e: Edge| if e == Edge::Rise { "rise=1" } else { "fall=1" };
+    let from = RAMP_START_NS * 1e-9;
+    match &m.quantity {
+        Quantity::Delay { input, input_edge, output, output_edge } => format!(
+            "meas tran {vector} trig v({}) val={} {} targ v({}) val={} {}",
+            input_node(input),
+            at(DELAY_THRESHOLD),
+            cross(*input_edge),
+            output_node(output),
+            at(DELAY_THRESHOLD),
+            cross(*output_edge)
+        ),
+        Quantity::Transition { output, edge } => {
+            let (first, second) = match edge {
+                Edge::Rise => (SLEW_LOW, SLEW_HIGH),
+                Edge::Fall => (SLEW_HIGH, SLEW_LOW),
+            };
+            let node = output_node(output);
+            format!(
+                "meas tran {vector} trig v({node}) val={} {} targ v({node}) val={} {}",
+                at(first),
+                cross(*edge),
+                at(second),
+                cross(*edge)
+            )
+        }
+        Quantity::SupplyCharge => format!("meas tran {vector} integ i(vpwr_source) from={from:e}"),
+        Quantity::InputCharge { input } => format!("meas tran {vector} integ i({}) from={from:e}", source(input)),
+        Quantity::SupplyCurrent => format!("let {vector} = i(vpwr_source)"),
+    }
+}
+
+/// The whole deck for `sims` on `cell` at `corner`.
+pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> Result<String> {
+    let vdd = corner.supply_volts;
+    let mut d = String::new();
+    writeln!(d, "* gatelabs characterization of {} at {}", spec.name, corner.name())?;
+    writeln!(d, ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1")?;
+    for file in model_includes(corner) {
+        writeln!(d, ".include \"{}\"", file.display())?;
+    }
+    writeln!(d, "{}", cell.text)?;
+    writeln!(d, "{ACCURACY_OPTIONS}")?;
+    writeln!(d, ".temp {}", corner.temperature_c)?;
+    writeln!(d, "vpwr_source vpwr 0 {vdd}")?;
+    writeln!(d, "vgnd_source vgnd 0 0")?;
+    let mut nodes = Vec::new();
+    for pin in &cell.pins {
+        let node = if spec.inputs.iter().any(|p| p.eq_ignore_ascii_case(pin)) {
+            input_node(pin)
+        } else if spec.outputs.iter().any(|o| o.name.eq_ignore_ascii_case(pin)) {
+            output_node(pin)
+        } else if pin.eq_ignore_ascii_case(&spec.supplies.power) || pin.eq_ignore_ascii_case(&spec.supplies.nwell) {
+            "vpwr".into()
+        } else if pin.eq_ignore_ascii_case(&spec.supplies.ground) || pin.eq_ignore_ascii_case(&spec.supplies.pwell) {
+            "vgnd".into()
+        } else {
+            bail!("subckt {} pin {pin} is neither an input, an output nor a supply of the cell", cell.name);
+        };
+        nodes.push(node);
+    }
+    for pin in &spec.inputs {
+        if !cell.pins.iter().any(|p| p.eq_ignore_ascii_case(pin)) {
+            bail!("input {pin} is not a pin of subckt {}", cell.name);
+        }
+        writeln!(d, "{} {} 0 pulse(0 0 0 1p 1p 1 2)", source(pin), input_node(pin))?;
+    }
+    for out in &spec.outputs {
+        if !cell.pins.iter().any(|p| p.eq_ignore_ascii_case(&out.name)) {
+            bail!("output {} is not a pin of subckt {}", out.name, cell.name);
+        }
+        writeln!(d, "{} {} 0 1f", load_cap(&out.name), output_node(&out.name))?;
+    }
+    writeln!(d, "xdut {} {}", nodes.join(" "), cell.name)?;
+    writeln!(d, ".control")?;
+    for (index, sim) in sims.iter().enumerate() {
+        for (pin, drive) in &sim.drives {
+            writeln!(d, "alter @{}[pulse] = {}", source(pin), pulse(*drive, vdd))?;
+        }
+        for (pin, load) in &sim.loads_pf {
+            writeln!(d, "alter {} = {:e}", load_cap(pin), load * 1e-12)?;
+        }
+        match sim.analysis {
+            Analysis::Transient { stop_ns } => {
+                writeln!(d, "tran {:e} {:e}", stop_ns * 1e-9 / TRANSIENT_POINTS, stop_ns * 1e-9)?
+            }
+            Analysis::OperatingPoint => writeln!(d, "op")?,
+        }
+        for m in &sim.measures {
+            let vector = format!("r_{}", m.name);
+            writeln!(d, "{}", measure_line(m, &vector, vdd))?;
+            writeln!(d, "echo \"{RESULT_MARKER} {index} {} $&{vector}\"", m.name)?;
+        }
+        writeln!(d, "destroy all")?;
+    }
+    writeln!(d, "rusage")?;
+    writeln!(d, ".endc")?;
+    writeln!(d, ".end")?;
+    Ok(d)
+}

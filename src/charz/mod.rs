@@ -1,0 +1,229 @@
+//! Characterization with our own ngspice runs, and the Liberty and Verilog views built from it.
+//!
+//! A [`CellSpec`] says what to characterize; [`characterize`] runs one ngspice session for one
+//! cell at one [`Corner`] and returns a [`CellCharacterization`]; [`liberty`] writes libraries,
+//! [`runner`] runs many (cell, corner) jobs in parallel, [`interpolation`] re-simulates a
+//! table point to check a library, [`verilog`] writes and checks functional models.
+//!
+//! Module map: [`corner`] (PVT and names), [`function`] (Boolean functions), [`netlist`]
+//! (subckt reading), [`arcs`] (sensitization), [`table`] (index grids, lookup), [`deck`]
+//! (ngspice deck), [`session`] (running ngspice), [`measure`] (reading results back),
+//! [`procedures`] (the measurement units), [`liberty_reader`] (reading tables back).
+pub mod arcs;
+pub mod corner;
+pub mod deck;
+pub mod function;
+pub mod interpolation;
+pub mod liberty;
+pub mod liberty_reader;
+pub mod measure;
+pub mod netlist;
+pub mod procedures;
+pub mod runner;
+pub mod session;
+pub mod table;
+pub mod verilog;
+
+use anyhow::{bail, Context, Result};
+use arcs::{ArcPlan, TimingSense};
+use corner::Corner;
+use function::InputState;
+use netlist::Subckt;
+use serde::{Deserialize, Serialize};
+use session::SessionTiming;
+use std::path::{Path, PathBuf};
+use std::time::Duration;
+use table::{Table, TableGrid, TableSize};
+
+/// An output pin and its Boolean function in Liberty syntax.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct OutputSpec {
+    pub name: String,
+    pub function: String,
+}
+
+/// Names of the supply pins of the subckt.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct SupplyPins {
+    pub power: String,
+    pub ground: String,
+    pub nwell: String,
+    pub pwell: String,
+}
+
+impl Default for SupplyPins {
+    fn default() -> Self {
+        SupplyPins { power: "VPWR".into(), ground: "VGND".into(), nwell: "VPB".into(), pwell: "VNB".into() }
+    }
+}
+
+/// What to characterize: a combinational cell and its extracted netlist.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CellSpec {
+    /// Cell name; also the name of the `.subckt` in the netlist.
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<OutputSpec>,
+    /// SPICE file holding `.subckt <name> <pins>`.
+    pub netlist: PathBuf,
+    #[serde(default)]
+    pub supplies: SupplyPins,
+    /// Cell area, um^2.
+    pub area: f64,
+}
+
+impl CellSpec {
+    /// Read a spec from a JSON file.
+    pub fn from_json_file(path: &Path) -> Result<CellSpec> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+    }
+}
+
+/// How to characterize.
+#[derive(Debug, Clone)]
+pub struct CharOptions {
+    pub table_size: TableSize,
+    /// Build folder; each job gets its own subfolder with the deck and the ngspice log.
+    pub work_dir: PathBuf,
+    /// Limit for one ngspice session.
+    pub ngspice_limit: Duration,
+}
+
+impl CharOptions {
+    pub fn new(table_size: TableSize, work_dir: &Path) -> CharOptions {
+        CharOptions { table_size, work_dir: work_dir.to_path_buf(), ngspice_limit: Duration::from_secs(1800) }
+    }
+}
+
+/// One cell at one corner, prepared for planning simulations.
+pub struct Job<'a> {
+    pub spec: &'a CellSpec,
+    pub corner: Corner,
+    pub subckt: Subckt,
+    /// Weakest output drive, x1-inverter units.
+    pub drive: f64,
+    pub grid: TableGrid,
+    pub arcs: Vec<ArcPlan>,
+}
+
+impl<'a> Job<'a> {
+    pub fn new(spec: &'a CellSpec, corner: Corner, table_size: TableSize) -> Result<Job<'a>> {
+        let subckt = Subckt::load(&spec.netlist, &spec.name)?;
+        let drive = spec.outputs.iter().map(|o| subckt.drive_strength(&o.name)).fold(f64::INFINITY, f64::min);
+        if spec.outputs.is_empty() {
+            bail!("cell {} has no outputs", spec.name);
+        }
+        Ok(Job {
+            spec,
+            corner,
+            grid: TableGrid::for_drive(table_size, drive),
+            arcs: arcs::plan_arcs(spec)?,
+            subckt,
+            drive,
+        })
+    }
+
+    /// `cell at corner`, for messages.
+    pub fn context(&self) -> String {
+        format!("{} at {}", self.spec.name, self.corner.name())
+    }
+
+    /// Run `sims` in one ngspice session in `dir`.
+    pub fn simulate(&self, sims: &[deck::Sim], dir: &Path, limit: Duration) -> Result<(Vec<measure::SimOutcome>, SessionTiming)> {
+        let text = deck::render(self.spec, &self.subckt, &self.corner, sims)?;
+        let (stdout, timing) = session::run(&text, dir, limit, sims.len())?;
+        let outcomes = measure::collect(&stdout, sims, &self.context());
+        if !sims.is_empty() && outcomes.iter().all(|o| o.values.is_empty()) {
+            bail!("ngspice produced no results for {}; see {}", self.context(), dir.join("ngspice.log").display());
+        }
+        Ok((outcomes, timing))
+    }
+}
+
+/// One arc's tables. Delays and transitions in ns, energies in pJ.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct TimingArc {
+    pub output: String,
+    pub input: String,
+    pub sense: TimingSense,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    /// Internal energy per output rise (Liberty `rise_power`).
+    pub rise_energy: Table,
+    /// Internal energy per output fall (Liberty `fall_power`).
+    pub fall_energy: Table,
+}
+
+/// Input pin capacitance, pF.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct InputCapacitance {
+    pub pin: String,
+    pub rise_pf: f64,
+    pub fall_pf: f64,
+}
+
+impl InputCapacitance {
+    pub fn average_pf(&self) -> f64 {
+        (self.rise_pf + self.fall_pf) / 2.0
+    }
+}
+
+/// Leakage power in one static input state, nW.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct LeakageState {
+    pub state: InputState,
+    pub power_nw: f64,
+}
+
+/// Everything measured for one cell at one corner.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct CellCharacterization {
+    pub cell: CellSpec,
+    pub corner: Corner,
+    pub grid: TableGrid,
+    pub arcs: Vec<TimingArc>,
+    pub input_caps: Vec<InputCapacitance>,
+    pub leakage: Vec<LeakageState>,
+    pub timing: SessionTiming,
+}
+
+impl CellCharacterization {
+    /// The arc from `input` to `output`, if the function has one.
+    pub fn arc(&self, input: &str, output: &str) -> Option<&TimingArc> {
+        self.arcs.iter().find(|a| a.input == input && a.output == output)
+    }
+
+    /// Average leakage over all input states, nW.
+    pub fn average_leakage_nw(&self) -> f64 {
+        self.leakage.iter().map(|l| l.power_nw).sum::<f64>() / self.leakage.len().max(1) as f64
+    }
+}
+
+/// Characterize `spec` at `corner` in one ngspice session with every registered procedure.
+pub fn characterize(spec: &CellSpec, corner: &Corner, options: &CharOptions) -> Result<CellCharacterization> {
+    let job = Job::new(spec, *corner, options.table_size)?;
+    let procedures = procedures::registered();
+    let plans: Vec<Vec<deck::Sim>> = procedures.iter().map(|p| p.plan(&job)).collect();
+    let all: Vec<deck::Sim> = plans.iter().flatten().cloned().collect();
+    let dir = options.work_dir.join(format!("{}__{}", spec.name, corner.name()));
+    let (outcomes, timing) = job.simulate(&all, &dir, options.ngspice_limit)?;
+    let mut result = CellCharacterization {
+        cell: spec.clone(),
+        corner: *corner,
+        grid: job.grid.clone(),
+        arcs: Vec::new(),
+        input_caps: Vec::new(),
+        leakage: Vec::new(),
+        timing,
+    };
+    let mut start = 0;
+    for (procedure, plan) in procedures.iter().zip(&plans) {
+        let mine = &outcomes[start..start + plan.len()];
+        procedure.record(&job, mine, &mut result).with_context(|| format!("{} of {}", procedure.name(), job.context()))?;
+        start += plan.len();
+    }
+    Ok(result)
+}

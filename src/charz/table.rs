@@ -1,0 +1,93 @@
+//! NLDM tables: the slew/load index grid chosen from a cell's drive, and bilinear lookup.
+//!
+//! The kit's x1 cells use 7 geometric steps of input slew from 0.01 to 1.5 ns and of output
+//! load from 0.0005 to 0.181284 pF; stronger cells keep the first load and stretch the last
+//! one with their drive. We do the same, with 3 steps for quick test runs.
+use serde::{Deserialize, Serialize};
+
+/// Input slew range of the kit's tables, ns (20-80 %).
+pub const SLEW_RANGE_NS: (f64, f64) = (0.01, 1.5);
+/// Output load range of the kit's x1 tables, pF.
+pub const X1_LOAD_RANGE_PF: (f64, f64) = (0.0005, 0.181284);
+
+/// How many index points per table axis.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum TableSize {
+    /// 3x3, for tests.
+    Reduced3x3,
+    /// 7x7, like the kit; for production libraries.
+    Production7x7,
+}
+
+impl TableSize {
+    pub fn points(self) -> usize {
+        match self {
+            TableSize::Reduced3x3 => 3,
+            TableSize::Production7x7 => 7,
+        }
+    }
+}
+
+/// The two table axes: input slew (ns) and output load (pF).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct TableGrid {
+    pub slews_ns: Vec<f64>,
+    pub loads_pf: Vec<f64>,
+}
+
+impl TableGrid {
+    /// The grid for a cell of `drive` x1-inverter units.
+    pub fn for_drive(size: TableSize, drive: f64) -> TableGrid {
+        let n = size.points();
+        TableGrid {
+            slews_ns: geometric(SLEW_RANGE_NS.0, SLEW_RANGE_NS.1, n),
+            loads_pf: geometric(X1_LOAD_RANGE_PF.0, X1_LOAD_RANGE_PF.1 * drive, n),
+        }
+    }
+}
+
+fn geometric(first: f64, last: f64, n: usize) -> Vec<f64> {
+    let ratio = (last / first).powf(1.0 / (n - 1) as f64);
+    (0..n).map(|i| round_sig(first * ratio.powi(i as i32), 6)).collect()
+}
+
+fn round_sig(v: f64, digits: i32) -> f64 {
+    let scale = 10f64.powi(digits - 1 - v.abs().log10().floor() as i32);
+    (v * scale).round() / scale
+}
+
+/// A 2-D table: `values[slew_index][load_index]`.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    /// A table on `grid` with every entry `fill`.
+    pub fn filled(grid: &TableGrid, fill: f64) -> Table {
+        Table {
+            index_1: grid.slews_ns.clone(),
+            index_2: grid.loads_pf.clone(),
+            values: vec![vec![fill; grid.loads_pf.len()]; grid.slews_ns.len()],
+        }
+    }
+
+    /// Bilinear interpolation (linear extrapolation outside the index range), as STA tools do.
+    pub fn interpolate(&self, x1: f64, x2: f64) -> f64 {
+        let (i, t) = segment(&self.index_1, x1);
+        let (j, u) = segment(&self.index_2, x2);
+        let v = |a: usize, b: usize| self.values[a][b];
+        let low = v(i, j) * (1.0 - u) + v(i, j + 1) * u;
+        let high = v(i + 1, j) * (1.0 - u) + v(i + 1, j + 1) * u;
+        low * (1.0 - t) + high * t
+    }
+}
+
+/// The index segment holding `x` and the fraction of the way along it.
+fn segment(index: &[f64], x: f64) -> (usize, f64) {
+    let last = index.len() - 2;
+    let i = index.windows(2).position(|w| x <= w[1]).unwrap_or(last).min(last);
+    (i, (x - index[i]) / (index[i + 1] - index[i]))
+}

@@ -1,0 +1,286 @@
+//! The routing state shared by all routers: the wires committed so far for each net, and
+//! the spacing index over them and the problem's fixed shapes.
+
+use super::area::meet_min_area;
+use super::error::{Blockers, NetFailure};
+use super::geom::{At, Entry, SpacingIndex};
+use super::{Grid, NetReport, Problem, RLayer, Rect, Shape, ShapeLayer, Solution, WireRules};
+
+/// A straight wire on one layer between two nodes of one row or column (or one node).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) struct Run {
+    pub layer: RLayer,
+    pub from: At,
+    pub to: At,
+}
+
+impl Run {
+    pub fn is_horizontal(&self) -> bool {
+        self.from.1 == self.to.1 && self.from.0 != self.to.0
+    }
+
+    pub fn is_vertical(&self) -> bool {
+        self.from.0 == self.to.0 && self.from.1 != self.to.1
+    }
+
+    /// The nodes the run passes, in grid order.
+    pub fn nodes(&self) -> impl Iterator<Item = At> {
+        let (x0, x1) = (self.from.0.min(self.to.0), self.from.0.max(self.to.0));
+        let (y0, y1) = (self.from.1.min(self.to.1), self.from.1.max(self.to.1));
+        (x0..=x1).flat_map(move |x| (y0..=y1).map(move |y| (x, y)))
+    }
+
+    pub fn contains(&self, at: At) -> bool {
+        let within = |v: usize, a: usize, b: usize| a.min(b) <= v && v <= a.max(b);
+        within(at.0, self.from.0, self.to.0) && within(at.1, self.from.1, self.to.1)
+    }
+}
+
+/// A via with its chosen met1 pad orientation.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) struct Via {
+    pub at: At,
+    pub pad_along_x: bool,
+}
+
+/// A router's result for one net before it is committed.
+#[derive(Clone, Debug, Default)]
+pub(crate) struct Wiring {
+    pub runs: Vec<Run>,
+    pub vias: Vec<At>,
+}
+
+/// Which met1 pad orientations a via position allows (both false: no via there).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub(crate) struct PadChoice {
+    pub along_x: bool,
+    pub along_y: bool,
+}
+
+impl PadChoice {
+    pub fn any(&self) -> bool {
+        self.along_x || self.along_y
+    }
+}
+
+struct Routed {
+    shapes: Vec<Shape>,
+    length: i64,
+    vias: usize,
+}
+
+/// Committed wires and the spacing index the routers query.
+pub struct RouteState {
+    grid: Grid,
+    rules: WireRules,
+    fixed: Vec<Shape>,
+    index: SpacingIndex,
+    routes: Vec<Option<Routed>>,
+}
+
+impl RouteState {
+    pub fn new(problem: &Problem) -> RouteState {
+        let mut state = RouteState {
+            grid: problem.grid.clone(),
+            rules: problem.rules,
+            fixed: problem.fixed.clone(),
+            index: SpacingIndex::new(&problem.grid, &problem.rules),
+            routes: (0..problem.nets.len()).map(|_| None).collect(),
+        };
+        state.rebuild_index();
+        state
+    }
+
+    pub fn is_routed(&self, net: usize) -> bool {
+        self.routes[net].is_some()
+    }
+
+    /// Removes a net's wires, freeing their space for others.
+    pub fn rip_up(&mut self, net: usize) {
+        if self.routes[net].take().is_some() {
+            self.rebuild_index();
+        }
+    }
+
+    fn rebuild_index(&mut self) {
+        self.index = SpacingIndex::new(&self.grid, &self.rules);
+        for &shape in &self.fixed {
+            self.index.insert(Entry { shape, fixed: true });
+        }
+        for routed in self.routes.iter().flatten() {
+            for &shape in &routed.shapes {
+                self.index.insert(Entry {
+                    shape,
+                    fixed: false,
+                });
+            }
+        }
+    }
+
+    pub(crate) fn grid(&self) -> &Grid {
+        &self.grid
+    }
+
+    pub(crate) fn rules(&self) -> &WireRules {
+        &self.rules
+    }
+
+    /// Whether `net` may draw the run from `a` to `b` on `layer` (a node when `a == b`).
+    pub(crate) fn run_clear(&self, layer: RLayer, a: At, b: At, net: usize) -> bool {
+        let rect = self.grid.run_rect(&self.rules, layer, a, b);
+        self.index.is_clear(layer.shape_layer(), &rect, net)
+    }
+
+    /// The pad orientations with which `net` may put a via at `at`.
+    pub(crate) fn via_pads(&self, at: At, net: usize) -> PadChoice {
+        let [land, cut, _] = self.grid.via_shapes(&self.rules, at, true, net);
+        if !self.clear(&land, net) || !self.clear(&cut, net) {
+            return PadChoice {
+                along_x: false,
+                along_y: false,
+            };
+        }
+        let pad_clear =
+            |along_x| self.clear(&self.grid.via_shapes(&self.rules, at, along_x, net)[2], net);
+        PadChoice {
+            along_x: pad_clear(true),
+            along_y: pad_clear(false),
+        }
+    }
+
+    fn clear(&self, s: &Shape, net: usize) -> bool {
+        self.index.is_clear(s.layer, &s.rect, net)
+    }
+
+    /// Adds whatever keeps `net` from drawing `rect` on `layer` to `blockers`.
+    pub(crate) fn collect_blockers(
+        &self,
+        layer: ShapeLayer,
+        rect: &Rect,
+        net: usize,
+        blockers: &mut Blockers,
+    ) {
+        self.index
+            .for_each_conflict(layer, rect, net, |_, e| blockers.add(e));
+    }
+
+    pub(crate) fn collect_run_blockers(
+        &self,
+        layer: RLayer,
+        a: At,
+        b: At,
+        net: usize,
+        blockers: &mut Blockers,
+    ) {
+        let rect = self.grid.run_rect(&self.rules, layer, a, b);
+        self.collect_blockers(layer.shape_layer(), &rect, net, blockers);
+    }
+
+    pub(crate) fn collect_via_blockers(&self, at: At, net: usize, blockers: &mut Blockers) {
+        for along_x in [true, false] {
+            for s in self.grid.via_shapes(&self.rules, at, along_x, net) {
+                self.collect_blockers(s.layer, &s.rect, net, blockers);
+            }
+        }
+    }
+
+    /// Index of the first via in `vias` whose mcon is too close to an earlier one of the
+    /// same list (one net's own cuts must keep mcon spacing too).
+    pub(crate) fn first_crowded_via(&self, vias: &[At]) -> Option<usize> {
+        let cut = |at| {
+            Rect::square(
+                self.grid.point(at).0,
+                self.grid.point(at).1,
+                self.rules.mcon_size,
+            )
+        };
+        (1..vias.len()).find(|&i| {
+            vias[..i].iter().any(|&earlier| {
+                earlier != vias[i] && !cut(earlier).is_spaced(&cut(vias[i]), self.rules.mcon_space)
+            })
+        })
+    }
+
+    /// Fixes pad orientations, grows short pieces to minimum area, and records the wiring.
+    /// On failure nothing is recorded.
+    pub(crate) fn commit(
+        &mut self,
+        problem: &Problem,
+        net: usize,
+        mut wiring: Wiring,
+    ) -> Result<(), NetFailure> {
+        let vias: Vec<Via> = wiring
+            .vias
+            .iter()
+            .map(|&at| self.choose_pad(&wiring, at, net))
+            .collect();
+        meet_min_area(self, problem, net, &mut wiring, &vias)?;
+        let mut shapes: Vec<Shape> = wiring
+            .runs
+            .iter()
+            .map(|r| Shape {
+                layer: r.layer.shape_layer(),
+                rect: self.grid.run_rect(&self.rules, r.layer, r.from, r.to),
+                net: Some(net),
+            })
+            .collect();
+        for v in &vias {
+            shapes.extend(self.grid.via_shapes(&self.rules, v.at, v.pad_along_x, net));
+        }
+        for &shape in &shapes {
+            self.index.insert(Entry {
+                shape,
+                fixed: false,
+            });
+        }
+        let length = wiring
+            .runs
+            .iter()
+            .map(|r| self.grid.distance(r.from, r.to))
+            .sum();
+        self.routes[net] = Some(Routed {
+            shapes,
+            length,
+            vias: vias.len(),
+        });
+        Ok(())
+    }
+
+    /// Orients the pad along the met1 wire leaving the via, if that orientation is legal.
+    fn choose_pad(&self, wiring: &Wiring, at: At, net: usize) -> Via {
+        let met1_here = |horizontal: bool| {
+            wiring.runs.iter().any(|r| {
+                r.layer == RLayer::Met1
+                    && r.contains(at)
+                    && if horizontal {
+                        r.is_horizontal()
+                    } else {
+                        r.is_vertical()
+                    }
+            })
+        };
+        let choice = self.via_pads(at, net);
+        let prefer_x = met1_here(true) || !met1_here(false);
+        let pad_along_x = if prefer_x {
+            choice.along_x
+        } else {
+            !choice.along_y
+        };
+        Via { at, pad_along_x }
+    }
+
+    pub(crate) fn into_solution(self, problem: &Problem) -> Solution {
+        let mut shapes = Vec::new();
+        let mut per_net = Vec::new();
+        for (spec, routed) in problem.nets.iter().zip(self.routes) {
+            let routed = routed.expect("route_all only builds a solution when every net is routed");
+            shapes.extend(routed.shapes);
+            per_net.push(NetReport {
+                name: spec.name.clone(),
+                length: routed.length,
+                vias: routed.vias,
+            });
+        }
+        Solution { shapes, per_net }
+    }
+}

@@ -1,0 +1,237 @@
+//! The router script of a cell (`cells/<cell>/<cell>.route`): which router wires each
+//! net, in what order, at what costs, around which blockages, and which wires are kept
+//! as drawn. One statement per line, `#` starts a comment:
+//!
+//! ```text
+//! router maze                       # default router: maze | track
+//! order Y A                         # routed first, in this order; other nets follow by name
+//! cost length=1 bend=100 via=1000 met1=1
+//! net A router=track                # per-net router and costs
+//! block li1 0.50 1.00 0.80 1.20     # rectangle (um) no net may use
+//! fixed met1 A 0.20 1.00 1.60 1.14  # a kept wire of net A
+//! ```
+use crate::layout::{Layout, Rect, Shape};
+use crate::route::{self, Costs, Grid, NetSpec, Node, Problem, RLayer, RouterKind, ShapeLayer, WireRules};
+use crate::symbolic::SourceError;
+use crate::tech::Layer;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// A parsed router script.
+#[derive(Debug, Clone, Default)]
+pub struct RouteScript {
+    pub default_router: Option<RouterKind>,
+    pub order: Vec<String>,
+    pub costs: Option<Costs>,
+    pub per_net: BTreeMap<String, (Option<RouterKind>, Option<Costs>)>,
+    pub blockages: Vec<(Layer, Rect)>,
+    pub fixed: Vec<(Layer, String, Rect)>,
+}
+
+fn parse_router(s: &str) -> Result<RouterKind, String> {
+    match s {
+        "maze" => Ok(RouterKind::Maze),
+        "track" => Ok(RouterKind::Track),
+        _ => Err(format!("expected router `maze` or `track`, found `{s}`")),
+    }
+}
+
+fn parse_costs<'a>(base: Costs, words: impl Iterator<Item = &'a str>) -> Result<Costs, String> {
+    let mut c = base;
+    for kv in words {
+        let (k, v) = kv.split_once('=').ok_or_else(|| format!("expected key=value, found `{kv}`"))?;
+        let n: u32 = v.parse().map_err(|_| format!("expected a whole number for `{k}`, found `{v}`"))?;
+        match k {
+            "length" => c.length = n,
+            "bend" => c.bend = n,
+            "via" => c.via = n,
+            "met1" => c.met1_penalty = n,
+            _ => return Err(format!("expected a cost `length`, `bend`, `via` or `met1`, found `{k}`")),
+        }
+    }
+    Ok(c)
+}
+
+fn parse_layer(s: &str) -> Result<Layer, String> {
+    match s {
+        "li1" => Ok(Layer::Li1),
+        "met1" => Ok(Layer::Met1),
+        _ => Err(format!("expected layer `li1` or `met1`, found `{s}`")),
+    }
+}
+
+fn parse_rect(words: &[&str]) -> Result<Rect, String> {
+    if words.len() != 4 {
+        return Err(format!("expected four coordinates x0 y0 x1 y1 in um, found {}", words.len()));
+    }
+    let mut v = [0i64; 4];
+    for (i, w) in words.iter().enumerate() {
+        let f: f64 = w.parse().map_err(|_| format!("expected a coordinate in um, found `{w}`"))?;
+        let nm = (f * 1000.0).round() as i64;
+        if nm % 5 != 0 {
+            return Err(format!("coordinate `{w}` is off the 5 nm grid"));
+        }
+        v[i] = nm;
+    }
+    Ok(Rect::new(v[0], v[1], v[2], v[3]))
+}
+
+/// Parse router-script text; `file` is used in error messages.
+pub fn parse(text: &str, file: &Path) -> Result<RouteScript, SourceError> {
+    let mut s = RouteScript::default();
+    for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
+        let err = |message: String| SourceError { file: file.to_path_buf(), line, message };
+        let content = raw.split('#').next().unwrap_or("").trim();
+        if content.is_empty() {
+            continue;
+        }
+        let words: Vec<&str> = content.split_whitespace().collect();
+        match words[0] {
+            "router" => s.default_router = Some(parse_router(words.get(1).copied().unwrap_or("")).map_err(err)?),
+            "order" => s.order.extend(words[1..].iter().map(|w| w.to_string())),
+            "cost" => s.costs = Some(parse_costs(Costs::default(), words[1..].iter().copied()).map_err(err)?),
+            "net" => {
+                let name = words.get(1).ok_or_else(|| err("expected a net name after `net`".into()))?.to_string();
+                let mut router = None;
+                let mut cost_words = Vec::new();
+                for kv in &words[2..] {
+                    match kv.split_once('=') {
+                        Some(("router", v)) => router = Some(parse_router(v).map_err(err)?),
+                        _ => cost_words.push(*kv),
+                    }
+                }
+                let costs = if cost_words.is_empty() { None } else { Some(parse_costs(s.costs.unwrap_or_default(), cost_words.into_iter()).map_err(err)?) };
+                s.per_net.insert(name, (router, costs));
+            }
+            "block" => {
+                let layer = parse_layer(words.get(1).copied().unwrap_or("")).map_err(err)?;
+                s.blockages.push((layer, parse_rect(&words[2..]).map_err(err)?));
+            }
+            "fixed" => {
+                let layer = parse_layer(words.get(1).copied().unwrap_or("")).map_err(err)?;
+                let net = words.get(2).ok_or_else(|| err("expected a net name after the layer".into()))?.to_string();
+                s.fixed.push((layer, net, parse_rect(&words.get(3..).unwrap_or(&[])).map_err(err)?));
+            }
+            other => return Err(err(format!("expected `router`, `order`, `cost`, `net`, `block` or `fixed`, found `{other}`"))),
+        }
+    }
+    Ok(s)
+}
+
+pub fn read(path: &Path) -> Result<RouteScript, SourceError> {
+    let text = std::fs::read_to_string(path).map_err(|e| SourceError { file: path.to_path_buf(), line: 0, message: format!("cannot read: {e}") })?;
+    parse(&text, path)
+}
+
+fn to_route_rect(r: &Rect) -> route::Rect {
+    route::Rect { x0: r.x0, y0: r.y0, x1: r.x1, y1: r.y1 }
+}
+
+fn shape_layer(l: Layer) -> Option<ShapeLayer> {
+    match l {
+        Layer::Li1 => Some(ShapeLayer::Li1),
+        Layer::Mcon => Some(ShapeLayer::Mcon),
+        Layer::Met1 => Some(ShapeLayer::Met1),
+        _ => None,
+    }
+}
+
+impl RouteScript {
+    /// Wire `layout` with the routers as this script directs; on success the wires are
+    /// added to the layout, on failure the layout is left as it was.
+    pub fn route(&self, layout: &mut Layout) -> anyhow::Result<Vec<route::NetReport>> {
+        for (layer, net, rect) in &self.fixed {
+            layout.shapes.push(Shape { layer: *layer, rect: *rect, net: Some(net.clone()) });
+        }
+        let mut names: Vec<String> = self.order.iter().filter(|n| layout.terminals.contains_key(*n)).cloned().collect();
+        for unknown in self.order.iter().filter(|n| !layout.terminals.contains_key(*n)) {
+            anyhow::bail!("router script orders net `{unknown}`, which the cell does not have");
+        }
+        names.extend(layout.terminals.keys().filter(|n| !self.order.contains(n)).cloned());
+        let index: BTreeMap<&str, usize> = names.iter().enumerate().map(|(i, n)| (n.as_str(), i)).collect();
+        let mut fixed: Vec<route::Shape> = layout
+            .shapes
+            .iter()
+            .filter_map(|s| {
+                let layer = shape_layer(s.layer)?;
+                let net = match s.net.as_deref() {
+                    Some(n) => Some(*index.get(n)?),
+                    None => None,
+                };
+                Some(route::Shape { layer, rect: to_route_rect(&s.rect), net })
+            })
+            .collect();
+        // Shapes of nets with nothing to route still block every other net.
+        for s in &layout.shapes {
+            if let (Some(layer), Some(n)) = (shape_layer(s.layer), s.net.as_deref()) {
+                if !index.contains_key(n) {
+                    fixed.push(route::Shape { layer, rect: to_route_rect(&s.rect), net: None });
+                }
+            }
+        }
+        for (layer, rect) in &self.blockages {
+            fixed.push(route::Shape { layer: shape_layer(*layer).unwrap(), rect: to_route_rect(rect), net: None });
+        }
+        let nets = names
+            .iter()
+            .map(|n| {
+                let (router, costs) = self.per_net.get(n).cloned().unwrap_or((None, None));
+                NetSpec {
+                    name: n.clone(),
+                    terminals: layout.terminals[n].iter().map(|t| Node { layer: RLayer::Li1, ix: t.ix, iy: t.iy }).collect(),
+                    router: router.or(self.default_router).unwrap_or(RouterKind::Maze),
+                    costs,
+                }
+            })
+            .collect();
+        let problem = Problem {
+            grid: Grid { xs: layout.xs.clone(), ys: layout.ys.clone() },
+            fixed,
+            nets,
+            costs: self.costs.unwrap_or_default(),
+            rules: WireRules::sky130(),
+            max_ripups: 8,
+        };
+        let solution = route::route_all(&problem).map_err(|e| anyhow::anyhow!("{}: {e}", layout.name))?;
+        for s in &solution.shapes {
+            let layer = match s.layer {
+                ShapeLayer::Li1 => Layer::Li1,
+                ShapeLayer::Mcon => Layer::Mcon,
+                ShapeLayer::Met1 => Layer::Met1,
+            };
+            let net = s.net.map(|i| names[i].clone());
+            layout.shapes.push(Shape { layer, rect: Rect::new(s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1), net });
+        }
+        Ok(solution.per_net)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn parses_every_statement() {
+        let s = parse("router track\norder Y A\ncost via=50\nnet A router=maze bend=7\nblock li1 0.5 1.0 0.8 1.2\nfixed met1 A 0.2 1.0 1.6 1.14\n", Path::new("x.route")).unwrap();
+        assert_eq!(s.default_router, Some(RouterKind::Track));
+        assert_eq!(s.order, vec!["Y", "A"]);
+        assert_eq!(s.costs.unwrap().via, 50);
+        assert_eq!(s.per_net["A"].0, Some(RouterKind::Maze));
+        assert_eq!(s.per_net["A"].1.unwrap().bend, 7);
+        assert_eq!(s.per_net["A"].1.unwrap().via, 50);
+        assert_eq!(s.blockages[0].1, Rect::new(500, 1000, 800, 1200));
+        assert_eq!(s.fixed[0].1, "A");
+    }
+
+    #[test]
+    fn bad_lines_name_the_line() {
+        let e = parse("router maze\nblock li1 0.5 1.0 0.8\n", Path::new("x.route")).unwrap_err();
+        assert_eq!(e.line, 2);
+        assert!(e.to_string().contains("x.route:2: expected four coordinates"), "{e}");
+        let e = parse("router lee\n", Path::new("x.route")).unwrap_err();
+        assert!(e.message.contains("`maze` or `track`"));
+        let e = parse("block li1 0.5 1.0 0.8 1.003\n", Path::new("x.route")).unwrap_err();
+        assert!(e.message.contains("5 nm grid"));
+    }
+}

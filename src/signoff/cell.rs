@@ -1,0 +1,69 @@
+//! The full sign-off of one library cell: DRC in both decks between kit taps and in an
+//! abutment array, extraction, LVS against the hand-written CDL, and XOR uniqueness
+//! against the kit. Every stage's time is kept so slow stages show up in CI logs.
+use super::{abutment_array, extract, klayout_drc, lvs, magic_drc, tap_wrap, xor_against_kit, DrcReport, LvsReport, XorReport};
+use serde::Serialize;
+use std::path::Path;
+use std::time::{Duration, Instant};
+
+const LIMIT: Duration = Duration::from_secs(180);
+
+/// Results of every sign-off stage of one cell.
+#[derive(Debug, Serialize)]
+pub struct CellSignoff {
+    pub top: String,
+    pub drc: Vec<(String, DrcReport)>,
+    pub lvs: LvsReport,
+    pub xor: XorReport,
+    pub stage_seconds: Vec<(String, f64)>,
+}
+
+impl CellSignoff {
+    pub fn passed(&self) -> bool {
+        self.drc.iter().all(|(_, d)| d.is_clean()) && self.lvs.matched && self.xor.equal_kit_cell().is_none()
+    }
+
+    /// One line per check, for people.
+    pub fn summary(&self) -> String {
+        let mut lines = Vec::new();
+        for (placement, d) in &self.drc {
+            let verdict = if d.is_clean() { "clean (0 errors)".to_string() } else { format!("{} errors\n{}", d.total, d.summary()) };
+            lines.push(format!("  {:<28} {}", format!("DRC {placement}"), verdict));
+        }
+        lines.push(format!("  {:<28} {}", "LVS", self.lvs.summary()));
+        let xor = match (&self.xor.closest, self.xor.equal_kit_cell()) {
+            (_, Some(kit)) => format!("FAIL: equals kit cell {kit}"),
+            (Some(m), None) => format!("unique: closest of {} same-size kit cells is {} ({:.3} um2 XOR)", self.xor.candidates, m.kit_cell, m.area_um2),
+            (None, None) => "unique: no kit cell has this size".to_string(),
+        };
+        lines.push(format!("  {:<28} {}", "XOR vs kit", xor));
+        let times: Vec<String> = self.stage_seconds.iter().map(|(s, t)| format!("{s} {t:.1}s")).collect();
+        lines.push(format!("  {:<28} {}", "stage times", times.join(", ")));
+        lines.join("\n")
+    }
+}
+
+/// Sign off `top` in `gds` against the CDL `cdl`, writing tool outputs under `out`.
+pub fn sign_off(gds: &Path, top: &str, cdl: &Path, out: &Path) -> super::Result<CellSignoff> {
+    std::fs::create_dir_all(out).map_err(|e| super::SignoffError::io(out, e))?;
+    let mut stage_seconds = Vec::new();
+    let mut timed = |name: &str, start: Instant| stage_seconds.push((name.to_string(), start.elapsed().as_secs_f64()));
+    let mut drc = Vec::new();
+    for (placement, file) in [("between taps", "tapwrap.gds"), ("abutment array", "array.gds")] {
+        let t = Instant::now();
+        let placed_gds = out.join(file);
+        let placed = if file == "tapwrap.gds" { tap_wrap(gds, top, &placed_gds, LIMIT)? } else { abutment_array(gds, top, &placed_gds, LIMIT)? };
+        let dir = out.join(file.trim_end_matches(".gds"));
+        drc.push((format!("Magic, {placement}"), magic_drc(&placed.gds, &placed.top, &dir, LIMIT)?));
+        drc.push((format!("KLayout, {placement}"), klayout_drc(&placed.gds, &placed.top, &dir, LIMIT)?));
+        timed(&format!("DRC {placement}"), t);
+    }
+    let t = Instant::now();
+    let extraction = extract(gds, top, &out.join("extract"), LIMIT)?;
+    let lvs = lvs(&extraction.lvs_spice, cdl, top, &out.join("lvs"), LIMIT)?;
+    timed("extract+LVS", t);
+    let t = Instant::now();
+    let xor = xor_against_kit(gds, top, LIMIT)?;
+    timed("XOR", t);
+    Ok(CellSignoff { top: top.to_string(), drc, lvs, xor, stage_seconds })
+}

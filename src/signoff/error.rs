@@ -1,0 +1,45 @@
+//! The one error type of the sign-off runners: bad input is reported, never panicked on.
+use std::path::PathBuf;
+
+pub type Result<T> = std::result::Result<T, SignoffError>;
+
+#[derive(Debug, thiserror::Error)]
+pub enum SignoffError {
+    #[error("input file {0} does not exist")]
+    MissingFile(PathBuf),
+    #[error("cannot read GDS {path}: {detail}")]
+    BadGds { path: PathBuf, detail: String },
+    #[error("top cell `{cell}` is not in {gds}; cells there: {known}")]
+    NoSuchCell {
+        gds: PathBuf,
+        cell: String,
+        known: String,
+    },
+    #[error("no `.subckt {cell}` in {netlist}")]
+    NoSuchSubckt { netlist: PathBuf, cell: String },
+    #[error("{tool} timed out after {seconds:.1} s")]
+    TimedOut { tool: String, seconds: f64 },
+    #[error("{tool} failed: {detail}")]
+    Tool { tool: String, detail: String },
+    #[error("{path}: {source}")]
+    Io {
+        path: PathBuf,
+        source: std::io::Error,
+    },
+}
+
+impl SignoffError {
+    pub(crate) fn io(path: impl Into<PathBuf>, source: std::io::Error) -> SignoffError {
+        SignoffError::Io {
+            path: path.into(),
+            source,
+        }
+    }
+
+    pub(crate) fn tool(tool: &str, detail: impl Into<String>) -> SignoffError {
+        SignoffError::Tool {
+            tool: tool.to_string(),
+            detail: detail.into(),
+        }
+    }
+}

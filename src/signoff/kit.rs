@@ -1,0 +1,40 @@
+//! The kit's standard-cell library files (read at run time, never copied into the repo)
+//! and copying single kit cells out as stand-ins.
+use super::gds_edit::edit_gds;
+use super::{Result, SignoffError};
+use crate::tool;
+use std::path::{Path, PathBuf};
+use std::time::Duration;
+
+/// `sky130_fd_sc_hd.gds` of the kit.
+pub fn gds() -> PathBuf {
+    tool::sky130a().join("libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+}
+
+/// `sky130_fd_sc_hd.spice` of the kit (X devices with full `sky130_fd_pr__` models).
+pub fn spice() -> PathBuf {
+    tool::sky130a().join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+}
+
+/// Writes kit cell `cell` alone (flattened) to `out_gds`.
+pub fn copy_cell(cell: &str, out_gds: &Path, limit: Duration) -> Result<()> {
+    edit_gds(&gds(), cell, &[], out_gds, limit).map(|_| ())
+}
+
+/// The `.subckt cell ... .ends` block of the kit SPICE.
+pub fn subckt(cell: &str) -> Result<String> {
+    let path = spice();
+    let text = std::fs::read_to_string(&path).map_err(|e| SignoffError::io(&path, e))?;
+    let header = format!(".subckt {cell} ");
+    let start = text
+        .find(&header)
+        .ok_or_else(|| SignoffError::NoSuchSubckt {
+            netlist: path.clone(),
+            cell: cell.into(),
+        })?;
+    let end = text[start..]
+        .find(".ends")
+        .map(|e| start + e + ".ends".len())
+        .unwrap_or(text.len());
+    Ok(format!("{}\n", &text[start..end]))
+}

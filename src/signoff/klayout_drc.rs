@@ -1,0 +1,202 @@
+//! KLayout DRC with the kit's `sky130A_mr.drc` deck, counted from its lyrdb report.
+//!
+//! The deck checks nothing without `-rd feol=1 -rd beol=1` and resolves a relative
+//! report path against the input's folder, so both are always passed (absolute).
+//! It reports markers in the coordinates of the subcell they fall in, so, as for Magic,
+//! the check runs on a flattened copy of the top cell: markers are then top coordinates.
+use super::drc::{group, Deck, DrcReport};
+use super::gds_edit::edit_gds;
+use super::runner::{gds_with_cell, output_dir, run, tail};
+use super::{Rect, Result, RuleViolations, SignoffError, Stage};
+use crate::tool;
+use std::collections::HashMap;
+use std::path::Path;
+use std::time::{Duration, Instant};
+
+/// Runs the kit deck on `top` of `gds`, flattened into `<out_dir>/flat.gds`; the report
+/// is `<out_dir>/klayout_drc.lyrdb`.
+pub fn klayout_drc(gds: &Path, top: &str, out_dir: &Path, limit: Duration) -> Result<DrcReport> {
+    let gds = gds_with_cell(gds, top)?;
+    let dir = output_dir(out_dir)?;
+    let start = Instant::now();
+    let flat = dir.join("flat.gds");
+    edit_gds(&gds, top, &[], &flat, limit)?;
+    let flatten = Stage {
+        name: "flatten".into(),
+        seconds: start.elapsed().as_secs_f64(),
+    };
+    let deck = tool::sky130a().join("libs.tech/klayout/drc/sky130A_mr.drc");
+    let report = dir.join("klayout_drc.lyrdb");
+    // A stale report from an earlier run must not pass for this one.
+    let _ = std::fs::remove_file(&report);
+    let defines = [
+        format!("input={}", flat.display()),
+        format!("top_cell={top}"),
+        format!("report={}", report.display()),
+        "feol=1".into(),
+        "beol=1".into(),
+        "offgrid=1".into(),
+        "thr=4".into(),
+    ];
+    let mut args = vec!["-b", "-r", deck.to_str().unwrap_or_default()];
+    for define in &defines {
+        args.extend(["-rd", define.as_str()]);
+    }
+    let run = run("klayout", &args, &dir, limit)?;
+    let xml = std::fs::read_to_string(&report).map_err(|_| {
+        SignoffError::tool(
+            "klayout",
+            format!("wrote no report; output ends:\n{}", tail(&run.text())),
+        )
+    })?;
+    let rules = parse_lyrdb(&xml)?;
+    Ok(DrcReport {
+        deck: Deck::KlayoutMr,
+        gds,
+        top: top.to_string(),
+        total: rules.iter().map(|r| r.count).sum(),
+        rules,
+        report_file: report,
+        stages: vec![
+            flatten,
+            Stage {
+                name: "check".into(),
+                seconds: run.seconds,
+            },
+        ],
+        seconds: start.elapsed().as_secs_f64(),
+    })
+}
+
+/// Violations per category of a KLayout report database (lyrdb XML).
+pub fn parse_lyrdb(xml: &str) -> Result<Vec<RuleViolations>> {
+    if !xml.contains("<report-database>") {
+        return Err(SignoffError::tool(
+            "klayout",
+            "report is not a lyrdb report database",
+        ));
+    }
+    let categories = section(xml, "categories").unwrap_or_default();
+    let descriptions: HashMap<String, String> = elements(categories, "category")
+        .filter_map(|c| {
+            Some((
+                unescape(first(c, "name")?),
+                unescape(first(c, "description").unwrap_or_default()),
+            ))
+        })
+        .collect();
+    let items = section(xml, "items").unwrap_or_default();
+    let violations = elements(items, "item").map(|item| {
+        let rule = unescape(first(item, "category").unwrap_or_default())
+            .trim_matches('\'')
+            .to_string();
+        let text = descriptions.get(&rule).cloned().unwrap_or_default();
+        let marker = first(item, "value").and_then(value_box);
+        (rule, text, marker)
+    });
+    Ok(group(violations))
+}
+
+/// Text between the first `<tag>` and its matching last `</tag>` (for top-level sections).
+fn section<'a>(xml: &'a str, tag: &str) -> Option<&'a str> {
+    let start = xml.find(&format!("<{tag}>"))? + tag.len() + 2;
+    let end = xml.rfind(&format!("</{tag}>"))?;
+    (start <= end).then(|| &xml[start..end])
+}
+
+/// Bodies of the successive `<tag>...</tag>` elements, assuming `tag` does not nest.
+/// (Report categories can nest, but the kit deck never makes sub-categories.)
+fn elements<'a>(xml: &'a str, tag: &'a str) -> impl Iterator<Item = &'a str> + 'a {
+    let open = format!("<{tag}>");
+    let close = format!("</{tag}>");
+    let mut rest = xml;
+    std::iter::from_fn(move || {
+        let start = rest.find(&open)? + open.len();
+        let end = start + rest[start..].find(&close)?;
+        let body = &rest[start..end];
+        rest = &rest[end + close.len()..];
+        Some(body)
+    })
+}
+
+fn first<'a>(xml: &'a str, tag: &'a str) -> Option<&'a str> {
+    elements(xml, tag).next()
+}
+
+fn unescape(s: &str) -> String {
+    s.replace("&lt;", "<")
+        .replace("&gt;", ">")
+        .replace("&quot;", "\"")
+        .replace("&apos;", "'")
+        .replace("&amp;", "&")
+}
+
+/// Bounding box of the coordinates in a marker value such as
+/// `edge-pair: (0.2,0.5;0.2,1.5)|(0.3,1.5;0.3,0.5)` or `polygon: (0,0;0,1;1,1)`.
+fn value_box(value: &str) -> Option<Rect> {
+    let (_, coordinates) = value.split_once(':')?;
+    let numbers: Vec<f64> = coordinates
+        .split(|c: char| "(),;|/".contains(c) || c.is_whitespace())
+        .filter_map(|s| s.parse().ok())
+        .collect();
+    if numbers.len() < 2 {
+        return None;
+    }
+    let xs = numbers.iter().step_by(2).copied();
+    let ys = numbers.iter().skip(1).step_by(2).copied();
+    let (x1, x2) = xs.fold((f64::MAX, f64::MIN), |(lo, hi), v| (lo.min(v), hi.max(v)));
+    let (y1, y2) = ys.fold((f64::MAX, f64::MIN), |(lo, hi), v| (lo.min(v), hi.max(v)));
+    Some(Rect::new(x1, y1, x2, y2))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const REPORT: &str = r#"<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <categories>
+  <category>
+   <name>m1.1</name>
+   <description>m1.1 : min. m1 width : 0.14um</description>
+   <categories>
+   </categories>
+  </category>
+ </categories>
+ <items>
+  <item>
+   <category>'m1.1'</category>
+   <values>
+    <value>edge-pair: (0.2,0.5;0.2,1.5)|(0.3,1.5;0.3,0.5)</value>
+   </values>
+  </item>
+  <item>
+   <category>'m1.1'</category>
+   <values>
+    <value>polygon: (-0.1,0;-0.1,1;1,1;1,0)</value>
+   </values>
+  </item>
+ </items>
+</report-database>"#;
+
+    #[test]
+    fn counts_items_per_category_with_text_and_boxes() {
+        let rules = parse_lyrdb(REPORT).unwrap();
+        assert_eq!(rules.len(), 1);
+        assert_eq!(rules[0].rule, "m1.1");
+        assert_eq!(rules[0].count, 2);
+        assert_eq!(rules[0].text, "m1.1 : min. m1 width : 0.14um");
+        assert_eq!(rules[0].first[0], Rect::new(0.2, 0.5, 0.3, 1.5));
+        assert_eq!(rules[0].first[1], Rect::new(-0.1, 0.0, 1.0, 1.0));
+    }
+
+    #[test]
+    fn an_empty_report_is_clean_and_garbage_is_an_error() {
+        assert!(
+            parse_lyrdb("<report-database><items>\n</items></report-database>")
+                .unwrap()
+                .is_empty()
+        );
+        assert!(parse_lyrdb("not xml").is_err());
+    }
+}

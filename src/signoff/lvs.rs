@@ -1,0 +1,241 @@
+//! netgen LVS of an extracted netlist against a reference netlist, judged from the
+//! report text: netgen exits 0 whether or not the circuits match.
+use super::extract::subckt_pins;
+use super::runner::{existing_file, output_dir, run, tail};
+use super::{Result, SignoffError};
+use crate::tool;
+use serde::Serialize;
+use std::path::{Path, PathBuf};
+use std::time::Duration;
+
+/// One side-by-side entry of netgen's mismatch listing.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct Mismatch {
+    /// Circuit 1, the extracted layout ("" when netgen shows nothing there).
+    pub layout: String,
+    /// Circuit 2, the reference.
+    pub reference: String,
+}
+
+#[derive(Debug, Clone, Default, Serialize)]
+pub struct LvsReport {
+    /// Final result says the circuits match uniquely, with no property or pin errors.
+    pub matched: bool,
+    /// The text after `Final result:`.
+    pub final_result: String,
+    pub property_errors: bool,
+    pub pin_matching_failed: bool,
+    /// Pin table rows netgen marked `**Mismatch**`.
+    pub mismatched_pins: Vec<Mismatch>,
+    /// `Net:` fragments of the net mismatch listing.
+    pub net_mismatches: Vec<Mismatch>,
+    /// `Instance:` fragments of the device mismatch listing.
+    pub device_mismatches: Vec<Mismatch>,
+    /// Summary rows (device classes, device and net counts) whose two sides differ.
+    pub count_differences: Vec<Mismatch>,
+    pub report_file: PathBuf,
+    pub seconds: f64,
+}
+
+impl LvsReport {
+    /// A few lines saying what differs, for a person.
+    pub fn summary(&self) -> String {
+        let mut lines = vec![format!("final result: {}", self.final_result)];
+        let groups = [
+            ("count", &self.count_differences),
+            ("pin", &self.mismatched_pins),
+            ("net", &self.net_mismatches),
+            ("device", &self.device_mismatches),
+        ];
+        for (what, list) in groups {
+            lines.extend(list.iter().map(|m| {
+                format!(
+                    "{what}: layout `{}` vs reference `{}`",
+                    m.layout, m.reference
+                )
+            }));
+        }
+        lines.join("\n")
+    }
+}
+
+/// Compares `cell` in the extracted netlist against `cell` in `reference` (SPICE or CDL
+/// with X devices). The reference is copied to `<out_dir>/<cell>.ref.spice` since netgen
+/// refuses a `.cdl` name; the report is `<out_dir>/<cell>.netgen.txt`.
+pub fn lvs(
+    extracted: &Path,
+    reference: &Path,
+    cell: &str,
+    out_dir: &Path,
+    limit: Duration,
+) -> Result<LvsReport> {
+    let extracted = existing_file(extracted)?;
+    let reference = existing_file(reference)?;
+    for netlist in [&extracted, &reference] {
+        let text = std::fs::read_to_string(netlist).map_err(|e| SignoffError::io(netlist, e))?;
+        if subckt_pins(&text, cell).is_none() {
+            return Err(SignoffError::NoSuchSubckt {
+                netlist: netlist.clone(),
+                cell: cell.to_string(),
+            });
+        }
+    }
+    let dir = output_dir(out_dir)?;
+    let reference_copy = dir.join(format!("{cell}.ref.spice"));
+    if reference_copy != reference {
+        std::fs::copy(&reference, &reference_copy)
+            .map_err(|e| SignoffError::io(&reference_copy, e))?;
+    }
+    let report = dir.join(format!("{cell}.netgen.txt"));
+    let _ = std::fs::remove_file(&report);
+    let setup = tool::sky130a().join("libs.tech/netgen/sky130A_setup.tcl");
+    let layout_arg = format!("{} {cell}", extracted.display());
+    let reference_arg = format!("{} {cell}", reference_copy.display());
+    let args = [
+        "-batch",
+        "lvs",
+        &layout_arg,
+        &reference_arg,
+        setup.to_str().unwrap_or_default(),
+        report.to_str().unwrap_or_default(),
+    ];
+    let run = run("netgen", &args, &dir, limit)?;
+    let text = std::fs::read_to_string(&report).map_err(|_| {
+        SignoffError::tool(
+            "netgen",
+            format!("wrote no report; output ends:\n{}", tail(&run.text())),
+        )
+    })?;
+    let mut result = parse_netgen_report(&text);
+    if result.final_result.is_empty() {
+        return Err(SignoffError::tool(
+            "netgen",
+            format!("no final result in {}", report.display()),
+        ));
+    }
+    result.report_file = report;
+    result.seconds = run.seconds;
+    Ok(result)
+}
+
+/// Reads netgen's comparison report (the file given as its last `lvs` argument).
+pub fn parse_netgen_report(text: &str) -> LvsReport {
+    let mut report = LvsReport::default();
+    // The listing a `Net:` or `Instance:` row belongs to changes with these headings.
+    let mut in_net_listing = false;
+    for line in text.lines() {
+        if let Some(result) = line.strip_prefix("Final result:") {
+            report.final_result = result.trim().to_string();
+        }
+        report.property_errors |= line.contains("Property errors were found");
+        report.pin_matching_failed |= line.contains("failed pin matching");
+        if line.starts_with("NET mismatches") {
+            in_net_listing = true;
+        } else if line.starts_with("DEVICE mismatches") || line.starts_with("Subcircuit summary") {
+            in_net_listing = false;
+        }
+        let Some((left, right)) = line.split_once('|') else {
+            continue;
+        };
+        let (left, right) = (left.trim(), right.trim());
+        if left.starts_with("Net:") || right.starts_with("Net:") {
+            if in_net_listing {
+                report.net_mismatches.push(pair(left, right, "Net:"));
+            }
+        } else if left.starts_with("Instance:") || right.starts_with("Instance:") {
+            report
+                .device_mismatches
+                .push(pair(left, right, "Instance:"));
+        } else if is_count_row(left) || is_count_row(right) {
+            if left != right {
+                report.count_differences.push(pair(left, right, ""));
+            }
+        } else if left.contains("**Mismatch**") || right.contains("**Mismatch**") {
+            report.mismatched_pins.push(pair(left, right, ""));
+        }
+    }
+    report.matched = report.final_result.starts_with("Circuits match uniquely")
+        && !report.property_errors
+        && !report.pin_matching_failed;
+    report
+}
+
+/// Summary rows: `Number of devices: 2`, `Number of nets: 6`, `sky130_fd_pr__nfet_01v8 (1)`.
+fn is_count_row(cell: &str) -> bool {
+    let cell = cell.replace("**Mismatch**", "");
+    let class_count = cell.trim().split_once(" (").is_some_and(|(class, n)| {
+        !class.contains(' ')
+            && n.strip_suffix(')')
+                .is_some_and(|n| n.parse::<u32>().is_ok())
+    });
+    cell.starts_with("Number of ") || class_count
+}
+
+fn pair(left: &str, right: &str, prefix: &str) -> Mismatch {
+    let clean = |s: &str| {
+        s.trim_start_matches(prefix)
+            .replace("**Mismatch**", "")
+            .trim()
+            .to_string()
+    };
+    Mismatch {
+        layout: clean(left),
+        reference: clean(right),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FAILED: &str = "\
+Subcircuit summary:
+Circuit 1: inv                             |Circuit 2: inv
+-------------------------------------------|-------------------------------------------
+sky130_fd_pr__nfet_01v8 (1)                |sky130_fd_pr__nfet_01v8 (2) **Mismatch**
+Number of devices: 2                       |Number of devices: 3 **Mismatch**
+Number of nets: 6                          |Number of nets: 6
+NET mismatches: Class fragments follow (with fanout counts):
+Net: VGND                                  |Net: Y
+  sky130_fd_pr__nfet_01v8/(1|3) = 1        |  sky130_fd_pr__pfet_01v8_hvt/(1|3) = 1
+DEVICE mismatches: Class fragments follow (with node fanout counts):
+Instance: sky130_fd_pr__nfet_01v8:0        |Instance: sky130_fd_pr__nfet_01v8:0
+Netlists do not match.
+Subcircuit pins:
+VPWR                                       |Y **Mismatch**
+A                                          |A
+Final result: Top level cell failed pin matching.
+";
+
+    #[test]
+    fn a_failed_report_lists_what_differs() {
+        let r = parse_netgen_report(FAILED);
+        assert!(!r.matched);
+        assert!(r.pin_matching_failed);
+        assert_eq!(r.final_result, "Top level cell failed pin matching.");
+        assert_eq!(
+            r.net_mismatches,
+            [Mismatch {
+                layout: "VGND".into(),
+                reference: "Y".into()
+            }]
+        );
+        assert_eq!(r.device_mismatches.len(), 1);
+        assert_eq!(
+            r.mismatched_pins,
+            [Mismatch {
+                layout: "VPWR".into(),
+                reference: "Y".into()
+            }]
+        );
+        assert_eq!(r.count_differences.len(), 2);
+    }
+
+    #[test]
+    fn a_unique_match_passes_unless_properties_differ() {
+        let ok = "Netlists match uniquely.\nFinal result: Circuits match uniquely.\n";
+        assert!(parse_netgen_report(ok).matched);
+        let props = "Property errors were found.\nFinal result: Circuits match uniquely.\n";
+        assert!(!parse_netgen_report(props).matched);
+    }
+}

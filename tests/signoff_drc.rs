@@ -1,0 +1,151 @@
+//! Slow tool tests of the DRC runners and placement wrappers on the kit inv_1 stand-in:
+//! `cargo test --test signoff_drc`. Clean in context, dirty when a sliver is drawn.
+use gatelabs::signoff::{
+    self, abutment_array, edit_gds, kit, klayout_drc, magic_drc, render_png, tap_wrap, Edit, Rect,
+};
+use gatelabs::tech::GdsLayer;
+use std::path::PathBuf;
+use std::time::Duration;
+
+const INV: &str = "sky130_fd_sc_hd__inv_1";
+const LIMIT: Duration = Duration::from_secs(120);
+const MET1: GdsLayer = GdsLayer {
+    layer: 68,
+    datatype: 20,
+};
+const LI1: GdsLayer = GdsLayer {
+    layer: 67,
+    datatype: 20,
+};
+
+fn test_dir(name: &str) -> PathBuf {
+    signoff::build_dir("test").join(name)
+}
+
+/// The kit inv_1 copied out alone into a test GDS.
+fn inv_gds(dir: &std::path::Path) -> PathBuf {
+    let gds = dir.join("inv_1.gds");
+    kit::copy_cell(INV, &gds, LIMIT).expect("copy kit inv_1");
+    gds
+}
+
+#[test]
+fn tap_inv_tap_is_clean_in_both_decks() {
+    let dir = test_dir("drc_tap");
+    let placed = tap_wrap(&inv_gds(&dir), INV, &dir.join("tap.gds"), LIMIT).unwrap();
+    assert_eq!(
+        (placed.cell_width_um, placed.cell_height_um, placed.kit_rows),
+        (1.38, 2.72, 1)
+    );
+    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic"), LIMIT).unwrap();
+    assert!(magic.is_clean(), "magic:\n{}", magic.summary());
+    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout"), LIMIT).unwrap();
+    assert!(klayout.is_clean(), "klayout:\n{}", klayout.summary());
+    println!(
+        "tap wrap {:.2} s, magic {:.2} s {:?}, klayout {:.2} s",
+        placed.seconds, magic.seconds, magic.stages, klayout.seconds
+    );
+}
+
+#[test]
+fn a_lone_cell_misses_its_taps_in_magic() {
+    // Proves the Magic runner really checks drc(full): the tap rules only exist there.
+    let dir = test_dir("drc_lone");
+    let magic = magic_drc(&inv_gds(&dir), INV, &dir.join("magic"), LIMIT).unwrap();
+    assert!(
+        magic.count("nwell.4") > 0 && magic.count("LU.2") > 0,
+        "{}",
+        magic.summary()
+    );
+    assert!(magic
+        .rules
+        .iter()
+        .all(|r| !r.first.is_empty() && !r.text.is_empty()));
+}
+
+#[test]
+fn abutment_array_is_clean_in_both_decks() {
+    let dir = test_dir("drc_array");
+    let placed = abutment_array(&inv_gds(&dir), INV, &dir.join("array.gds"), LIMIT).unwrap();
+    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic"), LIMIT).unwrap();
+    assert!(magic.is_clean(), "magic:\n{}", magic.summary());
+    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout"), LIMIT).unwrap();
+    assert!(klayout.is_clean(), "klayout:\n{}", klayout.summary());
+    render_png(&placed.gds, &placed.top, &[], &dir.join("array.png")).unwrap();
+}
+
+#[test]
+fn slivers_below_spacing_fail_both_decks() {
+    let dir = test_dir("drc_sliver");
+    let damaged = dir.join("inv_1_sliver.gds");
+    let edits = [
+        // 0.10 um above the VGND rail (met1 spacing 0.14).
+        Edit::Add {
+            layer: MET1,
+            rect: Rect::new(0.30, 0.34, 0.90, 0.60),
+        },
+        // 0.07 um right of the Y li1 strip (li1 spacing 0.17).
+        Edit::Add {
+            layer: LI1,
+            rect: Rect::new(1.12, 1.00, 1.30, 1.60),
+        },
+    ];
+    let count = edit_gds(&inv_gds(&dir), INV, &edits, &damaged, LIMIT).unwrap();
+    assert_eq!(count.added, 2);
+    let placed = tap_wrap(&damaged, INV, &dir.join("tap.gds"), LIMIT).unwrap();
+
+    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic"), LIMIT).unwrap();
+    println!("magic:\n{}", magic.summary());
+    assert!(
+        magic.count("met1.2") > 0 && magic.count("li.3") > 0,
+        "magic:\n{}",
+        magic.summary()
+    );
+    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout"), LIMIT).unwrap();
+    println!("klayout:\n{}", klayout.summary());
+    assert!(
+        klayout.count("m1.2") > 0 && klayout.count("li.3") > 0,
+        "klayout:\n{}",
+        klayout.summary()
+    );
+
+    // The marker spans the 0.24..0.34 gap under the sliver (cell placed after one 0.46 um tap).
+    let m1 = &klayout
+        .rules
+        .iter()
+        .find(|r| r.rule == "m1.2")
+        .unwrap()
+        .first[0];
+    let gap = (m1.y1 - 0.24).abs() < 1e-6 && (m1.y2 - 0.34).abs() < 1e-6;
+    assert!(gap && m1.x1 < 0.46 + 0.90 && m1.x2 > 0.46 + 0.30, "{m1:?}");
+    render_png(
+        &placed.gds,
+        &placed.top,
+        &klayout.markers(),
+        &dir.join("sliver.png"),
+    )
+    .unwrap();
+    assert!(dir.join("sliver.png").metadata().unwrap().len() > 1000);
+}
+
+#[test]
+fn bad_inputs_are_clear_errors() {
+    let dir = test_dir("drc_bad_input");
+    let gds = inv_gds(&dir);
+    let wrong = magic_drc(&gds, "gatelabs__nope", &dir, LIMIT)
+        .unwrap_err()
+        .to_string();
+    assert!(
+        wrong.contains("gatelabs__nope") && wrong.contains(INV),
+        "{wrong}"
+    );
+    let missing = klayout_drc(&dir.join("missing.gds"), INV, &dir, LIMIT)
+        .unwrap_err()
+        .to_string();
+    assert!(missing.contains("does not exist"), "{missing}");
+    std::fs::write(dir.join("garbage.gds"), b"not a gds").unwrap();
+    let garbage = tap_wrap(&dir.join("garbage.gds"), INV, &dir.join("t.gds"), LIMIT)
+        .unwrap_err()
+        .to_string();
+    assert!(garbage.contains("cannot read GDS"), "{garbage}");
+}

@@ -1,0 +1,50 @@
+//! Slow tool test of the XOR uniqueness check: `cargo test --test signoff_xor`.
+use gatelabs::signoff::{self, edit_gds, kit, xor_against_kit, Edit, Rect};
+use gatelabs::tech::GdsLayer;
+use std::time::Duration;
+
+const INV: &str = "sky130_fd_sc_hd__inv_1";
+const LIMIT: Duration = Duration::from_secs(60);
+
+#[test]
+fn a_kit_copy_equals_its_kit_cell_and_a_changed_one_does_not() {
+    let dir = signoff::build_dir("test").join("xor");
+    let gds = dir.join("inv_1.gds");
+    kit::copy_cell(INV, &gds, LIMIT).unwrap();
+    let same = xor_against_kit(&gds, INV, LIMIT).unwrap();
+    assert_eq!(same.equal_kit_cell(), Some(INV));
+    assert!(
+        same.candidates > 1,
+        "only {} kit cells of the inv_1 size",
+        same.candidates
+    );
+
+    let changed = dir.join("inv_1_changed.gds");
+    let met1 = GdsLayer {
+        layer: 68,
+        datatype: 20,
+    };
+    edit_gds(
+        &gds,
+        INV,
+        &[Edit::Add {
+            layer: met1,
+            rect: Rect::new(0.3, 0.5, 0.5, 1.0),
+        }],
+        &changed,
+        LIMIT,
+    )
+    .unwrap();
+    let report = xor_against_kit(&changed, INV, LIMIT).unwrap();
+    let closest = report.closest.as_ref().unwrap();
+    assert_eq!(report.equal_kit_cell(), None);
+    assert_eq!(closest.kit_cell, INV);
+    assert!(
+        (closest.layers["met1"] - 0.1).abs() < 1e-6 && closest.layers["diff"] == 0.0,
+        "{closest:?}"
+    );
+    println!(
+        "xor against {} kit cells: {:.2} s",
+        report.candidates, report.seconds
+    );
+}
