@@ -2,6 +2,7 @@
 //! then GDS, .mag and LEF into an output folder. Nothing is written unless every step
 //! before it succeeded.
 use crate::layout::{self, Layout};
+use crate::routescript;
 use crate::symbolic::{self, SymbolicCell};
 use crate::write;
 use std::path::{Path, PathBuf};
@@ -27,15 +28,15 @@ impl CellSources {
 pub struct Built {
     pub cell: SymbolicCell,
     pub layout: Layout,
-    pub routes: Vec<()>,
+    pub routes: Vec<crate::route::NetReport>,
 }
 
 /// Parse, generate and route a symbolic source with its router script.
 pub fn build(sym: &Path, script: &Path) -> anyhow::Result<Built> {
     let cell = symbolic::read(sym)?;
-    let _ = script;
+    let script = routescript::read(script)?;
     let mut layout = layout::generate(&cell)?;
-    let routes = Vec::new();
+    let routes = script.route(&mut layout)?;
     layout.label_pins(&cell);
     Ok(Built { cell, layout, routes })
 }

@@ -18,4 +18,5 @@ pub mod symbolic;
 pub mod layout;
 pub mod write;
 pub mod build;
+pub mod routescript;
 pub mod signoff;

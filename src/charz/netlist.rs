@@ -155,7 +155,8 @@ fn parse_fet(x_line: &str) -> Result<Option<Fet>> {
         if let Some((k, v)) = t.split_once('=') {
             match k.to_ascii_lowercase().as_str() {
                 "w" => width = Some(spice_number(v)?),
-                "m" | "mult" => multiplier *= spice_number(v)?,
+                // `mult` only scales mismatch in the kit models; `m` is the instance multiplier.
+                "m" => multiplier *= spice_number(v)?,
                 _ => {}
             }
         }

@@ -1,0 +1,235 @@
+//! A lab definition: `labs/<lab>/lab.toml` names the cell, its signal pins, the outputs the
+//! simulation checks with their level thresholds, and which inputs are complements of
+//! others; the reference netlist (LVS) and Verilog model (expected outputs) are files it
+//! points at. Paths in `lab.toml` are relative to the lab folder.
+//!
+//! ```toml
+//! cell = "gatelabs__tg_1"
+//! netlist = "../../cells/tg_1/tg_1.cdl"
+//! model = "../../cells/tg_1/tg_1.v"
+//! inputs = ["A", "EN", "EN_B"]
+//!
+//! [[outputs]]
+//! name = "Y"
+//! # vol_max = 0.10   # fractions of VDD; full swing unless stated
+//! # voh_min = 0.90
+//! # checked = true
+//!
+//! [complements]
+//! EN_B = "EN"        # EN_B is always driven as !EN
+//! ```
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Full swing: a low output at most this fraction of VDD ...
+pub const FULL_SWING_VOL: f64 = 0.10;
+/// ... and a high output at least this fraction.
+pub const FULL_SWING_VOH: f64 = 0.90;
+
+/// An output pin and the levels it must reach.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Output {
+    pub name: String,
+    /// Whether the simulation compares this output at all.
+    #[serde(default = "yes")]
+    pub checked: bool,
+    /// Highest voltage, as a fraction of VDD, that counts as a 0.
+    #[serde(default = "full_swing_vol")]
+    pub vol_max: f64,
+    /// Lowest voltage, as a fraction of VDD, that counts as a 1.
+    #[serde(default = "full_swing_voh")]
+    pub voh_min: f64,
+}
+
+fn yes() -> bool {
+    true
+}
+fn full_swing_vol() -> f64 {
+    FULL_SWING_VOL
+}
+fn full_swing_voh() -> f64 {
+    FULL_SWING_VOH
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LabFile {
+    cell: String,
+    netlist: PathBuf,
+    model: PathBuf,
+    inputs: Vec<String>,
+    outputs: Vec<Output>,
+    #[serde(default)]
+    complements: BTreeMap<String, String>,
+}
+
+/// A loaded, checked lab.
+#[derive(Debug, Clone)]
+pub struct Lab {
+    /// The lab's short name, the folder name (`tg_1`).
+    pub name: String,
+    pub dir: PathBuf,
+    /// Top cell and subckt name a submission must use (`gatelabs__tg_1`).
+    pub cell: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<Output>,
+    /// Dependent input -> the input it is the complement of.
+    pub complements: BTreeMap<String, String>,
+    /// Reference netlist for LVS (CDL with X devices).
+    pub netlist: PathBuf,
+    /// Verilog model, the source of expected outputs.
+    pub model: PathBuf,
+}
+
+/// The labs folder shipped with the project.
+pub fn default_labs_dir() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("labs")
+}
+
+impl Lab {
+    /// Loads `<labs_dir>/<name>/lab.toml`.
+    pub fn load(labs_dir: &Path, name: &str) -> Result<Lab> {
+        let dir = labs_dir.join(name);
+        let file = dir.join("lab.toml");
+        if !file.is_file() {
+            let known = Lab::names(labs_dir).join(", ");
+            bail!("no lab `{name}`: {} does not exist (labs here: {known})", file.display());
+        }
+        let text = std::fs::read_to_string(&file).with_context(|| format!("reading {}", file.display()))?;
+        let raw: LabFile = toml::from_str(&text).with_context(|| format!("{}", file.display()))?;
+        let lab = Lab {
+            name: name.to_string(),
+            cell: raw.cell,
+            inputs: raw.inputs,
+            outputs: raw.outputs,
+            complements: raw.complements,
+            netlist: dir.join(raw.netlist),
+            model: dir.join(raw.model),
+            dir,
+        };
+        lab.validate().with_context(|| format!("{}", file.display()))?;
+        Ok(lab)
+    }
+
+    /// Names of the labs under `labs_dir` (folders with a `lab.toml`), sorted.
+    pub fn names(labs_dir: &Path) -> Vec<String> {
+        let mut names: Vec<String> = std::fs::read_dir(labs_dir)
+            .into_iter()
+            .flatten()
+            .flatten()
+            .filter(|e| e.path().join("lab.toml").is_file())
+            .map(|e| e.file_name().to_string_lossy().into_owned())
+            .collect();
+        names.sort();
+        names
+    }
+
+    fn validate(&self) -> Result<()> {
+        if self.inputs.is_empty() || self.outputs.is_empty() {
+            bail!("a lab needs at least one input and one output");
+        }
+        let mut seen = std::collections::BTreeSet::new();
+        for pin in self.signal_pins() {
+            if !seen.insert(pin) {
+                bail!("pin {pin} is listed twice");
+            }
+        }
+        for (dependent, source) in &self.complements {
+            for pin in [dependent, source] {
+                if !self.inputs.contains(pin) {
+                    bail!("complement {dependent} = !{source}: {pin} is not an input");
+                }
+            }
+            if self.complements.contains_key(source) {
+                bail!("complement {dependent} = !{source}: {source} is itself a complement");
+            }
+        }
+        for o in &self.outputs {
+            if !(0.0..1.0).contains(&o.vol_max) || !(0.0..=1.0).contains(&o.voh_min) || o.vol_max >= o.voh_min {
+                bail!("output {}: need 0 <= vol_max < voh_min <= 1, found {} and {}", o.name, o.vol_max, o.voh_min);
+            }
+        }
+        for file in [&self.netlist, &self.model] {
+            if !file.is_file() {
+                bail!("{} does not exist", file.display());
+            }
+        }
+        Ok(())
+    }
+
+    /// Inputs then outputs, in the order of `lab.toml`.
+    pub fn signal_pins(&self) -> impl Iterator<Item = &str> {
+        self.inputs.iter().chain(self.outputs.iter().map(|o| &o.name)).map(String::as_str)
+    }
+
+    /// The inputs the simulation drives freely; the others follow as complements.
+    pub fn free_inputs(&self) -> Vec<&str> {
+        self.inputs.iter().filter(|i| !self.complements.contains_key(*i)).map(String::as_str).collect()
+    }
+
+    /// Every legal input vector, one value per input in `inputs` order: the free inputs
+    /// count up in binary (first free input most significant), complements follow.
+    pub fn vectors(&self) -> Vec<Vec<bool>> {
+        let free = self.free_inputs();
+        (0..1u64 << free.len())
+            .map(|code| {
+                let value_of = |pin: &str| {
+                    let k = free.iter().position(|f| *f == pin).expect("free input");
+                    (code >> (free.len() - 1 - k)) & 1 == 1
+                };
+                self.inputs
+                    .iter()
+                    .map(|pin| match self.complements.get(pin) {
+                        Some(source) => !value_of(source),
+                        None => value_of(pin),
+                    })
+                    .collect()
+            })
+            .collect()
+    }
+
+    /// The skeleton handed to students: `skeleton.sym` and `skeleton.route`.
+    pub fn skeleton(&self) -> (PathBuf, PathBuf) {
+        (self.dir.join("skeleton.sym"), self.dir.join("skeleton.route"))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn lab(complements: &[(&str, &str)]) -> Lab {
+        Lab {
+            name: "t".into(),
+            dir: PathBuf::new(),
+            cell: "gatelabs__t".into(),
+            inputs: vec!["A".into(), "EN".into(), "EN_B".into()],
+            outputs: vec![Output { name: "Y".into(), checked: true, vol_max: 0.1, voh_min: 0.9 }],
+            complements: complements.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),
+            netlist: PathBuf::new(),
+            model: PathBuf::new(),
+        }
+    }
+
+    #[test]
+    fn complements_are_driven_as_the_inverse_of_their_source() {
+        let vectors = lab(&[("EN_B", "EN")]).vectors();
+        assert_eq!(
+            vectors,
+            [[false, false, true], [false, true, false], [true, false, true], [true, true, false]]
+        );
+        assert_eq!(lab(&[]).vectors().len(), 8);
+    }
+
+    #[test]
+    fn full_swing_is_the_default_threshold() {
+        let raw: LabFile =
+            toml::from_str("cell='c'\nnetlist='n'\nmodel='m'\ninputs=['A']\n[[outputs]]\nname='Y'\n").unwrap();
+        assert_eq!(raw.outputs[0].vol_max, FULL_SWING_VOL);
+        assert_eq!(raw.outputs[0].voh_min, FULL_SWING_VOH);
+        assert!(raw.outputs[0].checked);
+    }
+}
