@@ -5,6 +5,7 @@
 //!
 //! ```toml
 //! cell = "gatelabs__tg_1"
+//! # template = "unithd"  # or "double"
 //! netlist = "../../cells/tg_1/tg_1.cdl"
 //! model = "../../cells/tg_1/tg_1.v"
 //! inputs = ["A", "EN", "EN_B"]
@@ -18,6 +19,7 @@
 //! [complements]
 //! EN_B = "EN"        # EN_B is always driven as !EN
 //! ```
+use crate::tech::{self, Template};
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -44,6 +46,9 @@ pub struct Output {
     pub voh_min: f64,
 }
 
+fn unithd() -> String {
+    "unithd".into()
+}
 fn yes() -> bool {
     true
 }
@@ -58,6 +63,8 @@ fn full_swing_voh() -> f64 {
 #[serde(deny_unknown_fields)]
 struct LabFile {
     cell: String,
+    #[serde(default = "unithd")]
+    template: String,
     netlist: PathBuf,
     model: PathBuf,
     inputs: Vec<String>,
@@ -74,6 +81,8 @@ pub struct Lab {
     pub dir: PathBuf,
     /// Top cell and subckt name a submission must use (`gatelabs__tg_1`).
     pub cell: String,
+    /// The cell frame: `unithd` or `double`, as in a symbolic source.
+    pub template: String,
     pub inputs: Vec<String>,
     pub outputs: Vec<Output>,
     /// Dependent input -> the input it is the complement of.
@@ -103,6 +112,7 @@ impl Lab {
         let lab = Lab {
             name: name.to_string(),
             cell: raw.cell,
+            template: raw.template,
             inputs: raw.inputs,
             outputs: raw.outputs,
             complements: raw.complements,
@@ -128,6 +138,7 @@ impl Lab {
     }
 
     fn validate(&self) -> Result<()> {
+        self.frame()?;
         if self.inputs.is_empty() || self.outputs.is_empty() {
             bail!("a lab needs at least one input and one output");
         }
@@ -158,6 +169,15 @@ impl Lab {
             }
         }
         Ok(())
+    }
+
+    /// The template a submission must be drawn in.
+    pub fn frame(&self) -> Result<Template> {
+        match self.template.as_str() {
+            "unithd" => Ok(tech::unithd()),
+            "double" => Ok(tech::double_height()),
+            other => bail!("template must be `unithd` or `double`, found `{other}`"),
+        }
     }
 
     /// Inputs then outputs, in the order of `lab.toml`.
@@ -206,6 +226,7 @@ mod tests {
             name: "t".into(),
             dir: PathBuf::new(),
             cell: "gatelabs__t".into(),
+            template: "unithd".into(),
             inputs: vec!["A".into(), "EN".into(), "EN_B".into()],
             outputs: vec![Output { name: "Y".into(), checked: true, vol_max: 0.1, voh_min: 0.9 }],
             complements: complements.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),

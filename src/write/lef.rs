@@ -124,9 +124,9 @@ pub fn to_string(macros: Vec<LefMacro>) -> anyhow::Result<String> {
     let text = lib.to_string().map_err(|e| anyhow::anyhow!("LEF write failed: {e}"))?;
     Ok(text
         .lines()
-        .map(|l| match l.trim_start().strip_prefix("MACRO ") {
-            Some(rest) if rest.ends_with(" ;") => format!("MACRO {}", rest.trim_end_matches(" ;")),
-            _ => l.to_string(),
+        .map(|l| match l.trim().strip_prefix("MACRO ") {
+            Some(rest) if rest.ends_with(" ;") => format!("MACRO {}", rest.trim_end_matches(" ;").trim_end()),
+            _ => l.trim_end().to_string(),
         })
         .collect::<Vec<_>>()
         .join("\n")

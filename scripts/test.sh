@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# The project's test command (README, .ci/run): unit and property tests, then the
+# tool-driven integration tests (sign-off, damaged copies, grader cases, views), then the
+# OpenROAD block. Every stage prints its wall time so slow stages show up in CI logs.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+stage() {
+  local name=$1; shift
+  local start=$SECONDS
+  echo "=== stage: $name"
+  "$@"
+  echo "=== stage: $name took $((SECONDS - start)) s"
+}
+stage "build" cargo build --release --all-targets --quiet
+stage "unit and property tests" cargo test --release --lib
+stage "integration tests (tools)" cargo test --release --tests -- --test-threads="$(nproc)"
+if [ -x blocks/allcells/run.sh ]; then
+  stage "allcells block (OpenROAD, DRC, LVS)" bash blocks/allcells/run.sh
+fi

@@ -1,0 +1,102 @@
+//! `build`: turn the submission into a GDS whose top cell is the lab's cell. A symbolic
+//! source goes through the project's builder, a `.mag` through Magic (read, `gds write`),
+//! a `.gds` is read as handed in. Parse errors name the file and line.
+use super::{BuiltLayout, Check, Context, Outcome};
+use crate::grade::flat_gds::GdsFile;
+use crate::grade::submission::Source;
+use crate::{build, tool, write};
+use std::path::{Path, PathBuf};
+use std::time::Duration;
+
+pub struct Build;
+
+impl Check for Build {
+    fn name(&self) -> &'static str {
+        "build"
+    }
+
+    fn run(&self, ctx: &mut Context) -> Outcome {
+        let source = match &ctx.submission.source {
+            Ok(source) => source.clone(),
+            Err(problem) => return Outcome::fail(problem.clone()),
+        };
+        let made = match &source {
+            Source::Symbolic { sym, route } => from_symbolic(sym, route, &ctx.work_dir),
+            Source::Mag(mag) => mag_to_gds(mag, &ctx.work_dir, ctx.limit),
+            Source::Gds(gds) => std::path::absolute(gds).map_err(|e| format!("{}: {e}", gds.display())),
+        };
+        let gds = match made {
+            Ok(gds) => gds,
+            Err(problem) => return Outcome::fail(problem),
+        };
+        let file = match GdsFile::read(&gds) {
+            Ok(file) => file,
+            Err(e) => return Outcome::fail(format!("{e:#}")),
+        };
+        let cell = &ctx.lab.cell;
+        let shown = source.main_file().file_name().unwrap_or_default().to_string_lossy().into_owned();
+        if !file.has_cell(cell) {
+            let tops = file.top_cells();
+            let found = if tops.is_empty() { "no cell at all".to_string() } else { tops.join(", ") };
+            return Outcome::fail(format!("top cell is {found}; the lab expects `{cell}`"));
+        }
+        ctx.layout = Some(BuiltLayout { gds: gds.clone(), top: cell.clone() });
+        let how = match source {
+            Source::Symbolic { .. } => "built from",
+            Source::Mag(_) => "converted by Magic from",
+            Source::Gds(_) => "read from",
+        };
+        Outcome::pass(format!("{cell} {how} {shown}")).with_file(gds)
+    }
+}
+
+/// Builds the symbolic source and writes `<work>/<cell>.gds`.
+fn from_symbolic(sym: &Path, route: &Path, work: &Path) -> Result<PathBuf, String> {
+    let built = build::build(sym, route).map_err(|e| format!("{e:#}"))?;
+    let gds = work.join(format!("{}.gds", built.layout.name));
+    let bytes = write::gds::to_bytes(&built.layout).map_err(|e| format!("writing GDS: {e:#}"))?;
+    write::write_atomic(&gds, &bytes).map_err(|e| format!("writing {}: {e:#}", gds.display()))?;
+    std::path::absolute(&gds).map_err(|e| e.to_string())
+}
+
+/// Has Magic read `mag` (cell name = file stem, subcells from its folder) and write
+/// `<work>/<stem>.gds`.
+fn mag_to_gds(mag: &Path, work: &Path, limit: Duration) -> Result<PathBuf, String> {
+    let mag = std::path::absolute(mag).map_err(|e| e.to_string())?;
+    let stem = mag.file_stem().unwrap_or_default().to_string_lossy().into_owned();
+    let folder = mag.parent().unwrap_or(Path::new("/")).to_path_buf();
+    std::fs::create_dir_all(work).map_err(|e| format!("{}: {e}", work.display()))?;
+    let work = std::path::absolute(work).map_err(|e| e.to_string())?;
+    let gds = work.join(format!("{stem}.gds"));
+    let _ = std::fs::remove_file(&gds);
+    let script = work.join("mag_to_gds.tcl");
+    let text = format!(
+        "addpath {{{folder}}}\n\
+         load {{{stem}}}\n\
+         select top cell\n\
+         set b [box values]\n\
+         if {{[lindex $b 0] == [lindex $b 2] || [lindex $b 1] == [lindex $b 3]}} {{ puts \"GRADE|empty\" }}\n\
+         gds write {{{gds}}}\n\
+         puts \"GRADE|written\"\n\
+         quit -noprompt\n",
+        folder = folder.display(),
+        gds = gds.display()
+    );
+    std::fs::write(&script, text).map_err(|e| format!("{}: {e}", script.display()))?;
+    let rc = tool::magicrc();
+    let args = ["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap_or_default(), script.to_str().unwrap_or_default()];
+    let run = tool::run("magic", &args, &work, limit).map_err(|e| format!("{e:#}"))?;
+    let log = run.text();
+    let _ = std::fs::write(work.join("mag_to_gds.log"), &log);
+    if run.timed_out {
+        return Err(format!("Magic did not finish reading {} within {:.0} s", mag.display(), limit.as_secs_f64()));
+    }
+    if log.contains("GRADE|empty") {
+        return Err(format!("Magic read no geometry from {} (not a .mag file, or an empty cell)", mag.display()));
+    }
+    if !log.contains("GRADE|written") || !gds.is_file() {
+        let tail: Vec<&str> = log.lines().rev().take(8).collect::<Vec<_>>().into_iter().rev().collect();
+        return Err(format!("Magic could not convert {}:\n{}", mag.display(), tail.join("\n")));
+    }
+    Ok(gds)
+}

@@ -1,0 +1,70 @@
+//! `drc_magic` and `drc_klayout`: Magic `drc(full)` and the kit's KLayout deck, each on
+//! the cell between kit taps and in the two-row abutment array. Reports rule names,
+//! counts and first marker boxes; a failing context is drawn to a PNG with its markers.
+use super::{Check, Context, Outcome};
+use crate::signoff::{self, DrcReport, Placement};
+use std::path::Path;
+use std::time::Duration;
+
+pub enum Drc {
+    Magic,
+    Klayout,
+}
+
+impl Drc {
+    fn deck(&self, placed: &Placement, dir: &Path, limit: Duration) -> signoff::Result<DrcReport> {
+        match self {
+            Drc::Magic => signoff::magic_drc(&placed.gds, &placed.top, dir, limit),
+            Drc::Klayout => signoff::klayout_drc(&placed.gds, &placed.top, dir, limit),
+        }
+    }
+}
+
+impl Check for Drc {
+    fn name(&self) -> &'static str {
+        match self {
+            Drc::Magic => "drc_magic",
+            Drc::Klayout => "drc_klayout",
+        }
+    }
+
+    fn run(&self, ctx: &mut Context) -> Outcome {
+        let placements = match ctx.placements() {
+            Ok(p) => p,
+            Err(outcome) => return outcome,
+        };
+        let mut details = Vec::new();
+        let mut pictures = Vec::new();
+        let mut problems = Vec::new();
+        for (context, placed) in [("tap wrap", &placements.tap), ("abutment array", &placements.array)] {
+            let slug = context.replace(' ', "_");
+            let dir = ctx.work_dir.join(self.name()).join(&slug);
+            match self.deck(placed, &dir, ctx.limit) {
+                Ok(report) if report.is_clean() => {}
+                Ok(report) => {
+                    problems.push(format!("{} in the {context} ({})", report.total, rule_list(&report)));
+                    details.extend(report.summary().lines().map(|l| format!("{context}: {l}")));
+                    let png = ctx.work_dir.join(format!("{}_{slug}.png", self.name()));
+                    match signoff::render_png(&placed.gds, &placed.top, &report.markers(), &png) {
+                        Ok(()) => pictures.push(png),
+                        Err(e) => details.push(format!("{context}: no picture: {e}")),
+                    }
+                }
+                Err(e) => problems.push(format!("{context}: the checker failed: {e}")),
+            }
+        }
+        if problems.is_empty() {
+            return Outcome::pass("clean between kit taps and in the abutment array");
+        }
+        let mut outcome = Outcome::fail(format!("violations: {}", problems.join("; "))).with_details(details);
+        for png in pictures {
+            outcome = outcome.with_file(png);
+        }
+        outcome
+    }
+}
+
+/// `m1.1 x2, li.3 x1`.
+fn rule_list(report: &DrcReport) -> String {
+    report.rules.iter().map(|r| format!("{} x{}", r.rule, r.count)).collect::<Vec<_>>().join(", ")
+}

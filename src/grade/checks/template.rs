@@ -1,0 +1,156 @@
+//! `template`: the cell fits the lab's frame. Read from the GDS (gds21, flattened):
+//! areaid.standardc present with its corner at the origin, the frame's height, a width
+//! that is a whole number of sites, met1 rails across the full width, supply labels on
+//! met1, and every signal pin labelled on li1 over li1. The score is the share of items
+//! that hold.
+use super::{Check, Context, Outcome};
+use crate::grade::flat_gds::{Box2, FlatCell, GdsFile};
+use crate::tech::{GdsLayer, Layer, Template as Frame};
+
+pub struct Template;
+
+/// Coordinates closer than this (nm) are equal: Magic and gds21 round to the grid.
+const TOLERANCE: f64 = 0.5;
+
+impl Check for Template {
+    fn name(&self) -> &'static str {
+        "template"
+    }
+
+    fn run(&self, ctx: &mut Context) -> Outcome {
+        let layout = match ctx.layout() {
+            Ok(layout) => layout,
+            Err(blocked) => return blocked,
+        };
+        let frame = match ctx.lab.frame() {
+            Ok(frame) => frame,
+            Err(e) => return Outcome::fail(format!("{e:#}")),
+        };
+        let flat = match GdsFile::read(&layout.gds).and_then(|f| f.flatten(&layout.top)) {
+            Ok(flat) => flat,
+            Err(e) => return Outcome::fail(format!("{e:#}")),
+        };
+        let pins: Vec<&str> = ctx.lab.signal_pins().collect();
+        let items = items(&flat, &frame, &pins);
+        let failed: Vec<String> = items.iter().filter_map(|(what, r)| r.as_ref().err().map(|e| format!("{what}: {e}"))).collect();
+        let passed = items.len() - failed.len();
+        let score = passed as f64 / items.len() as f64;
+        let reason = if failed.is_empty() {
+            format!("{} frame, rails, areaid.standardc and {} pins on li1 as required", frame.site, pins.len())
+        } else {
+            format!("{passed} of {} template items hold; first problem: {}", items.len(), failed[0])
+        };
+        Outcome::scored(score, reason).with_details(failed)
+    }
+}
+
+type Item = (&'static str, Result<(), String>);
+
+fn items(flat: &FlatCell, frame: &Frame, pins: &[&str]) -> Vec<Item> {
+    let area = union(flat.on(Layer::AreaidStandardc.drawing()));
+    let mut items: Vec<Item> = vec![("areaid.standardc", area.map(|_| ()).ok_or_else(|| "no areaid.standardc (81/4) shape".to_string()))];
+    // Without the area, measure the drawn extent so the other items still say something.
+    let outline = area.or_else(|| union(flat.boxes.iter().map(|(_, b)| b)));
+    let Some(outline) = outline else {
+        items.push(("outline", Err("the cell draws nothing".into())));
+        return items;
+    };
+    let width = outline.x1 - outline.x0;
+    let height = outline.y1 - outline.y0;
+    items.push(("origin", check(near(outline.x0, 0.0) && near(outline.y0, 0.0), || {
+        format!("lower-left corner at ({:.0}, {:.0}) nm, expected (0, 0)", outline.x0, outline.y0)
+    })));
+    items.push(("height", check(near(height, frame.height as f64), || {
+        format!("{height:.0} nm, expected {} nm", frame.height)
+    })));
+    let sites = width / frame.site_width as f64;
+    items.push(("width", check(width > 0.0 && near(sites, sites.round()), || {
+        format!("{width:.0} nm is not a whole number of {} nm sites", frame.site_width)
+    })));
+    let met1 = Layer::Met1.drawing();
+    for rail in &frame.rails {
+        let half = frame.rail_width as f64 / 2.0;
+        let band = Box2 { x0: 0.0, y0: rail.y as f64 - half, x1: width, y1: rail.y as f64 + half };
+        items.push(("rail", check(covers(flat.on(met1), &band), || {
+            format!(
+                "no met1 {} rail {} nm wide across the cell at y = {} nm",
+                rail.net, frame.rail_width, rail.y
+            )
+        })));
+        items.push(("supply label", labelled(flat, rail.net, Layer::Met1)));
+    }
+    for pin in pins {
+        items.push(("pin", labelled(flat, pin, Layer::Li1)));
+    }
+    let on_li1: Vec<&str> = texts_on(flat, Layer::Li1).map(|t| t.text.as_str()).filter(|t| !pins.contains(t)).collect();
+    items.push(("extra pins", check(on_li1.is_empty(), || format!("li1 labels the lab does not have: {}", on_li1.join(", ")))));
+    items
+}
+
+fn near(a: f64, b: f64) -> bool {
+    (a - b).abs() <= TOLERANCE
+}
+
+fn check(ok: bool, problem: impl FnOnce() -> String) -> Result<(), String> {
+    if ok {
+        Ok(())
+    } else {
+        Err(problem())
+    }
+}
+
+fn union<'a>(boxes: impl Iterator<Item = &'a Box2>) -> Option<Box2> {
+    boxes.copied().reduce(|a, b| Box2 { x0: a.x0.min(b.x0), y0: a.y0.min(b.y0), x1: a.x1.max(b.x1), y1: a.y1.max(b.y1) })
+}
+
+/// The boxes spanning the band's full height together cover its full width.
+fn covers<'a>(boxes: impl Iterator<Item = &'a Box2>, band: &Box2) -> bool {
+    let mut spans: Vec<(f64, f64)> = boxes
+        .filter(|b| b.y0 <= band.y0 + TOLERANCE && b.y1 >= band.y1 - TOLERANCE)
+        .map(|b| (b.x0, b.x1))
+        .collect();
+    spans.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let mut reached = band.x0;
+    for (x0, x1) in spans {
+        if x0 > reached + TOLERANCE {
+            break;
+        }
+        reached = reached.max(x1);
+    }
+    reached >= band.x1 - TOLERANCE
+}
+
+/// Texts on a layer's label or pin purpose.
+fn texts_on(flat: &FlatCell, layer: Layer) -> impl Iterator<Item = &crate::grade::flat_gds::Text> {
+    let purposes: Vec<GdsLayer> = layer.label().into_iter().chain(layer.pin()).collect();
+    flat.texts.iter().filter(move |t| purposes.contains(&t.layer))
+}
+
+/// A text `name` on `layer` that sits on a drawn or pin shape of that layer.
+fn labelled(flat: &FlatCell, name: &str, layer: Layer) -> Result<(), String> {
+    let shapes: Vec<GdsLayer> = std::iter::once(layer.drawing()).chain(layer.pin()).collect();
+    let mut texts = texts_on(flat, layer).filter(|t| t.text == name).peekable();
+    if texts.peek().is_none() {
+        return Err(format!("no `{name}` label on {}", layer.name()));
+    }
+    let on_shape = texts.any(|t| flat.boxes.iter().any(|(l, b)| shapes.contains(l) && b.contains(t.x, t.y)));
+    check(on_shape, || format!("the `{name}` label is not on a {} shape", layer.name()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rails_must_be_covered_without_gaps() {
+        let band = Box2 { x0: 0.0, y0: -240.0, x1: 920.0, y1: 240.0 };
+        let whole = [Box2 { x0: 0.0, y0: -240.0, x1: 920.0, y1: 240.0 }];
+        let pieces = [Box2 { x0: 0.0, y0: -240.0, x1: 500.0, y1: 240.0 }, Box2 { x0: 500.0, y0: -300.0, x1: 920.0, y1: 240.0 }];
+        let gap = [Box2 { x0: 0.0, y0: -240.0, x1: 400.0, y1: 240.0 }, Box2 { x0: 500.0, y0: -240.0, x1: 920.0, y1: 240.0 }];
+        let thin = [Box2 { x0: 0.0, y0: -100.0, x1: 920.0, y1: 100.0 }];
+        assert!(covers(whole.iter(), &band));
+        assert!(covers(pieces.iter(), &band));
+        assert!(!covers(gap.iter(), &band));
+        assert!(!covers(thin.iter(), &band));
+    }
+}
