@@ -7,28 +7,11 @@ use crate::symbolic::{DiffNode, SymbolicCell};
 use crate::tech::{self, grid, Layer, Template, RULES};
 use std::collections::BTreeMap;
 
-/// An axis-aligned rectangle in nm.
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
-pub struct Rect {
-    pub x0: i64,
-    pub y0: i64,
-    pub x1: i64,
-    pub y1: i64,
-}
+pub use crate::route::Rect;
 
-impl Rect {
-    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
-    }
-    pub fn centred(x: i64, y: i64, half_w: i64, half_h: i64) -> Rect {
-        Rect::new(x - half_w, y - half_h, x + half_w, y + half_h)
-    }
-    pub fn overlaps(&self, o: &Rect) -> bool {
-        self.x0 < o.x1 && o.x0 < self.x1 && self.y0 < o.y1 && o.y0 < self.y1
-    }
-    pub fn mirror_y(&self, axis2: i64) -> Rect {
-        Rect::new(self.x0, axis2 - self.y1, self.x1, axis2 - self.y0)
-    }
+/// The rectangle reaching `hw` and `hh` either side of `(x, y)`.
+pub fn around(x: i64, y: i64, hw: i64, hh: i64) -> Rect {
+    Rect::new(x - hw, y - hh, x + hw, y + hh)
 }
 
 /// A drawn rectangle, with the net it belongs to where that is known.
@@ -201,10 +184,10 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
             let y0 = if has_n { local.ndiff_base - r.poly_endcap } else { pad_y - pad_half_h };
             let y1 = if has_p { local.pdiff_base + r.poly_endcap } else { pad_y + pad_half_h };
             shapes.push(Shape { layer: Layer::Poly, rect: place(Rect::new(x - l / 2, y0, x + l / 2, y1)), net: Some(net.clone()) });
-            let pad = Rect::centred(x, pad_y, licon_half + r.poly_encl_licon, pad_half_h);
+            let pad = around(x, pad_y, licon_half + r.poly_encl_licon, pad_half_h);
             shapes.push(Shape { layer: Layer::Poly, rect: place(pad), net: Some(net.clone()) });
-            shapes.push(Shape { layer: Layer::Licon1, rect: place(Rect::centred(x, pad_y, licon_half, licon_half)), net: Some(net.clone()) });
-            let li = place(Rect::centred(x, pad_y, licon_half, pad_half_h));
+            shapes.push(Shape { layer: Layer::Licon1, rect: place(around(x, pad_y, licon_half, licon_half)), net: Some(net.clone()) });
+            let li = place(around(x, pad_y, licon_half, pad_half_h));
             shapes.push(Shape { layer: Layer::Li1, rect: li, net: Some(net.clone()) });
             terminal_rects.push((net, li));
         }
@@ -231,7 +214,7 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         shapes.push(Shape { layer: Layer::Li1, rect: li, net: net.clone() });
         let mut x = half(template.site_width);
         while x < width {
-            shapes.push(Shape { layer: Layer::Mcon, rect: Rect::centred(x, rail.y, licon_half, licon_half), net: net.clone() });
+            shapes.push(Shape { layer: Layer::Mcon, rect: around(x, rail.y, licon_half, licon_half), net: net.clone() });
             x += template.site_width;
         }
         labels.push(Label { layer: Layer::Met1, text: rail.net.into(), x: half(template.site_width), y: rail.y });
@@ -310,7 +293,7 @@ fn terminal_on(rect: &Rect, xs: &[i64], ys: &[i64]) -> Option<Terminal> {
     let mut best: Option<(i64, Terminal)> = None;
     for (ix, &x) in xs.iter().enumerate() {
         for (iy, &y) in ys.iter().enumerate() {
-            if Rect::centred(x, y, h, h).overlaps(rect) {
+            if around(x, y, h, h).overlaps(rect) {
                 let d = (x - cx).abs() + (y - cy).abs();
                 if best.is_none_or(|(bd, _)| d < bd) {
                     best = Some((d, Terminal { ix, iy }));

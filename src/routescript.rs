@@ -73,6 +73,9 @@ fn parse_rect(words: &[&str]) -> Result<Rect, String> {
         }
         v[i] = nm;
     }
+    if v[0] >= v[2] || v[1] >= v[3] {
+        return Err("expected x0 < x1 and y0 < y1".into());
+    }
     Ok(Rect::new(v[0], v[1], v[2], v[3]))
 }
 
@@ -124,10 +127,6 @@ pub fn read(path: &Path) -> Result<RouteScript, SourceError> {
     parse(&text, path)
 }
 
-fn to_route_rect(r: &Rect) -> route::Rect {
-    route::Rect { x0: r.x0, y0: r.y0, x1: r.x1, y1: r.y1 }
-}
-
 fn shape_layer(l: Layer) -> Option<ShapeLayer> {
     match l {
         Layer::Li1 => Some(ShapeLayer::Li1),
@@ -159,19 +158,19 @@ impl RouteScript {
                     Some(n) => Some(*index.get(n)?),
                     None => None,
                 };
-                Some(route::Shape { layer, rect: to_route_rect(&s.rect), net })
+                Some(route::Shape { layer, rect: s.rect, net })
             })
             .collect();
         // Shapes of nets with nothing to route still block every other net.
         for s in &layout.shapes {
             if let (Some(layer), Some(n)) = (shape_layer(s.layer), s.net.as_deref()) {
                 if !index.contains_key(n) {
-                    fixed.push(route::Shape { layer, rect: to_route_rect(&s.rect), net: None });
+                    fixed.push(route::Shape { layer, rect: s.rect, net: None });
                 }
             }
         }
         for (layer, rect) in &self.blockages {
-            fixed.push(route::Shape { layer: shape_layer(*layer).unwrap(), rect: to_route_rect(rect), net: None });
+            fixed.push(route::Shape { layer: shape_layer(*layer).unwrap(), rect: *rect, net: None });
         }
         let nets = names
             .iter()
@@ -201,7 +200,7 @@ impl RouteScript {
                 ShapeLayer::Met1 => Layer::Met1,
             };
             let net = s.net.map(|i| names[i].clone());
-            layout.shapes.push(Shape { layer, rect: Rect::new(s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1), net });
+            layout.shapes.push(Shape { layer, rect: s.rect, net });
         }
         Ok(solution.per_net)
     }

@@ -93,7 +93,11 @@ pub struct ArcPlan {
 
 impl ArcPlan {
     pub fn sense(&self) -> TimingSense {
-        let follows = self.sensitizations.iter().filter(|s| s.follows_input).count();
+        let follows = self
+            .sensitizations
+            .iter()
+            .filter(|s| s.follows_input)
+            .count();
         match follows {
             0 => TimingSense::NegativeUnate,
             n if n == self.sensitizations.len() => TimingSense::PositiveUnate,
@@ -108,7 +112,12 @@ pub fn plan_arcs(cell: &CellSpec) -> Result<Vec<ArcPlan>> {
     for output in &cell.outputs {
         let function = Expr::parse(&output.function)?;
         for input in &cell.inputs {
-            let side_pins: Vec<String> = cell.inputs.iter().filter(|p| *p != input).cloned().collect();
+            let side_pins: Vec<String> = cell
+                .inputs
+                .iter()
+                .filter(|p| *p != input)
+                .cloned()
+                .collect();
             let mut sensitizations = Vec::new();
             for side in all_states(&side_pins) {
                 let at = |v: bool| -> Result<bool> {
@@ -118,11 +127,18 @@ pub fn plan_arcs(cell: &CellSpec) -> Result<Vec<ArcPlan>> {
                 };
                 let (low, high) = (at(false)?, at(true)?);
                 if low != high {
-                    sensitizations.push(Sensitization { side, follows_input: high });
+                    sensitizations.push(Sensitization {
+                        side,
+                        follows_input: high,
+                    });
                 }
             }
             if !sensitizations.is_empty() {
-                arcs.push(ArcPlan { output: output.name.clone(), input: input.clone(), sensitizations });
+                arcs.push(ArcPlan {
+                    output: output.name.clone(),
+                    input: input.clone(),
+                    sensitizations,
+                });
             }
         }
     }

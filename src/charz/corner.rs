@@ -51,7 +51,11 @@ pub const TEMPERATURES_C: [f64; 3] = [-40.0, 27.0, 125.0];
 impl Corner {
     /// `process` at `temperature_c` and the process's own supply voltage.
     pub fn new(process: Process, temperature_c: f64) -> Corner {
-        Corner { process, temperature_c, supply_volts: process.supply_volts() }
+        Corner {
+            process,
+            temperature_c,
+            supply_volts: process.supply_volts(),
+        }
     }
 
     /// The nominal corner, tt at 27 C and 1.80 V.
@@ -70,7 +74,11 @@ impl Corner {
     /// Kit-style corner name, e.g. `tt_027C_1v80`, `ss_n40C_1v60`.
     pub fn name(&self) -> String {
         let t = self.temperature_c.round() as i64;
-        let temp = if t < 0 { format!("n{:02}", -t) } else { format!("{t:03}") };
+        let temp = if t < 0 {
+            format!("n{:02}", -t)
+        } else {
+            format!("{t:03}")
+        };
         let volts = format!("{:.2}", self.supply_volts).replace('.', "v");
         format!("{}_{temp}C_{volts}", self.process.name())
     }

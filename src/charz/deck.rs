@@ -31,14 +31,22 @@ pub const RESULT_MARKER: &str = "@@";
 pub enum Drive {
     Level(bool),
     /// A linear ramp whose 20-80 % time is `slew_ns`.
-    Ramp { edge: Edge, slew_ns: f64 },
+    Ramp {
+        edge: Edge,
+        slew_ns: f64,
+    },
 }
 
 /// A quantity to measure.
 #[derive(Debug, Clone, PartialEq)]
 pub enum Quantity {
     /// 50 % of the input's edge to 50 % of the output's edge, seconds.
-    Delay { input: String, input_edge: Edge, output: String, output_edge: Edge },
+    Delay {
+        input: String,
+        input_edge: Edge,
+        output: String,
+        output_edge: Edge,
+    },
     /// 20-80 % time of the output's edge, seconds.
     Transition { output: String, edge: Edge },
     /// Charge delivered by the VPWR source from the ramp start to the end, coulombs.
@@ -90,7 +98,11 @@ impl std::fmt::Display for SimLabel {
         if let Some((s, l)) = self.point {
             write!(f, " index (slew {s}, load {l})")?;
         }
-        write!(f, " state {}", super::function::state_condition(&self.state))
+        write!(
+            f,
+            " state {}",
+            super::function::state_condition(&self.state)
+        )
     }
 }
 
@@ -153,7 +165,10 @@ fn pulse(drive: Drive, vdd: f64) -> String {
             }
         }
     };
-    format!("[ {v1} {v2} {:e} {ramp_s:e} {ramp_s:e} 1 2 ]", RAMP_START_NS * 1e-9)
+    format!(
+        "[ {v1} {v2} {:e} {ramp_s:e} {ramp_s:e} 1 2 ]",
+        RAMP_START_NS * 1e-9
+    )
 }
 
 /// The `meas` (or `let`) line computing `m` into vector `vector`.
@@ -162,7 +177,12 @@ fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
     let cross = |e: Edge| if e == Edge::Rise { "rise=1" } else { "fall=1" };
     let from = RAMP_START_NS * 1e-9;
     match &m.quantity {
-        Quantity::Delay { input, input_edge, output, output_edge } => format!(
+        Quantity::Delay {
+            input,
+            input_edge,
+            output,
+            output_edge,
+        } => format!(
             "meas tran {vector} trig v({}) val={} {} targ v({}) val={} {}",
             input_node(input),
             at(DELAY_THRESHOLD),
@@ -186,7 +206,10 @@ fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
             )
         }
         Quantity::SupplyCharge => format!("meas tran {vector} integ i(vpwr_source) from={from:e}"),
-        Quantity::InputCharge { input } => format!("meas tran {vector} integ i({}) from={from:e}", source(input)),
+        Quantity::InputCharge { input } => format!(
+            "meas tran {vector} integ i({}) from={from:e}",
+            source(input)
+        ),
         Quantity::SupplyCurrent => format!("let {vector} = i(vpwr_source)"),
     }
 }
@@ -195,7 +218,12 @@ fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
 pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> Result<String> {
     let vdd = corner.supply_volts;
     let mut d = String::new();
-    writeln!(d, "* gatelabs characterization of {} at {}", spec.name, corner.name())?;
+    writeln!(
+        d,
+        "* gatelabs characterization of {} at {}",
+        spec.name,
+        corner.name()
+    )?;
     writeln!(d, ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1")?;
     for file in model_includes(corner) {
         writeln!(d, ".include \"{}\"", file.display())?;
@@ -209,14 +237,25 @@ pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> 
     for pin in &cell.pins {
         let node = if spec.inputs.iter().any(|p| p.eq_ignore_ascii_case(pin)) {
             input_node(pin)
-        } else if spec.outputs.iter().any(|o| o.name.eq_ignore_ascii_case(pin)) {
+        } else if spec
+            .outputs
+            .iter()
+            .any(|o| o.name.eq_ignore_ascii_case(pin))
+        {
             output_node(pin)
-        } else if pin.eq_ignore_ascii_case(&spec.supplies.power) || pin.eq_ignore_ascii_case(&spec.supplies.nwell) {
+        } else if pin.eq_ignore_ascii_case(&spec.supplies.power)
+            || pin.eq_ignore_ascii_case(&spec.supplies.nwell)
+        {
             "vpwr".into()
-        } else if pin.eq_ignore_ascii_case(&spec.supplies.ground) || pin.eq_ignore_ascii_case(&spec.supplies.pwell) {
+        } else if pin.eq_ignore_ascii_case(&spec.supplies.ground)
+            || pin.eq_ignore_ascii_case(&spec.supplies.pwell)
+        {
             "vgnd".into()
         } else {
-            bail!("subckt {} pin {pin} is neither an input, an output nor a supply of the cell", cell.name);
+            bail!(
+                "subckt {} pin {pin} is neither an input, an output nor a supply of the cell",
+                cell.name
+            );
         };
         nodes.push(node);
     }
@@ -224,7 +263,12 @@ pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> 
         if !cell.pins.iter().any(|p| p.eq_ignore_ascii_case(pin)) {
             bail!("input {pin} is not a pin of subckt {}", cell.name);
         }
-        writeln!(d, "{} {} 0 pulse(0 0 0 1p 1p 1 2)", source(pin), input_node(pin))?;
+        writeln!(
+            d,
+            "{} {} 0 pulse(0 0 0 1p 1p 1 2)",
+            source(pin),
+            input_node(pin)
+        )?;
     }
     for out in &spec.outputs {
         if !cell.pins.iter().any(|p| p.eq_ignore_ascii_case(&out.name)) {
@@ -242,9 +286,12 @@ pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> 
             writeln!(d, "alter {} = {:e}", load_cap(pin), load * 1e-12)?;
         }
         match sim.analysis {
-            Analysis::Transient { stop_ns } => {
-                writeln!(d, "tran {:e} {:e}", stop_ns * 1e-9 / TRANSIENT_POINTS, stop_ns * 1e-9)?
-            }
+            Analysis::Transient { stop_ns } => writeln!(
+                d,
+                "tran {:e} {:e}",
+                stop_ns * 1e-9 / TRANSIENT_POINTS,
+                stop_ns * 1e-9
+            )?,
             Analysis::OperatingPoint => writeln!(d, "op")?,
         }
         for m in &sim.measures {

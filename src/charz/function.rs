@@ -26,7 +26,10 @@ impl Expr {
         let mut parser = Parser { tokens, at: 0 };
         let expr = parser.or_level()?;
         if parser.at != parser.tokens.len() {
-            bail!("unexpected {:?} in function {text:?}", parser.tokens[parser.at]);
+            bail!(
+                "unexpected {:?} in function {text:?}",
+                parser.tokens[parser.at]
+            );
         }
         Ok(expr)
     }
@@ -35,33 +38,14 @@ impl Expr {
     pub fn eval(&self, state: &InputState) -> Result<bool> {
         Ok(match self {
             Expr::Const(v) => *v,
-            Expr::Pin(p) => *state.get(p).with_context(|| format!("pin {p} has no value"))?,
+            Expr::Pin(p) => *state
+                .get(p)
+                .with_context(|| format!("pin {p} has no value"))?,
             Expr::Not(a) => !a.eval(state)?,
             Expr::And(a, b) => a.eval(state)? && b.eval(state)?,
             Expr::Or(a, b) => a.eval(state)? || b.eval(state)?,
             Expr::Xor(a, b) => a.eval(state)? ^ b.eval(state)?,
         })
-    }
-
-    /// The pins the expression reads, sorted and without repeats.
-    pub fn pins(&self) -> Vec<String> {
-        let mut out = Vec::new();
-        self.collect_pins(&mut out);
-        out.sort();
-        out.dedup();
-        out
-    }
-
-    fn collect_pins(&self, out: &mut Vec<String>) {
-        match self {
-            Expr::Const(_) => {}
-            Expr::Pin(p) => out.push(p.clone()),
-            Expr::Not(a) => a.collect_pins(out),
-            Expr::And(a, b) | Expr::Or(a, b) | Expr::Xor(a, b) => {
-                a.collect_pins(out);
-                b.collect_pins(out);
-            }
-        }
     }
 
     /// Fully parenthesized Liberty text.
@@ -147,7 +131,10 @@ fn tokenize(text: &str) -> Result<Vec<Token>> {
             other => bail!("character {other:?} not allowed in function {text:?}"),
         };
         // Liberty reads juxtaposition (`A B`, `A(B)`, `A' B`) as AND.
-        let ends_operand = matches!(out.last(), Some(Token::Name(_) | Token::Close | Token::Postfix));
+        let ends_operand = matches!(
+            out.last(),
+            Some(Token::Name(_) | Token::Close | Token::Postfix)
+        );
         let starts_operand = matches!(token, Token::Name(_) | Token::Open | Token::Not);
         if ends_operand && starts_operand {
             out.push(Token::And);

@@ -51,8 +51,15 @@ pub fn check_point(
     load_pf: f64,
     options: &CharOptions,
 ) -> Result<InterpolationCheck> {
-    let text = std::fs::read_to_string(library).with_context(|| format!("reading {}", library.display()))?;
-    let table = timing_table(&Group::parse(&text)?, &spec.name, output, input, kind.liberty_name())?;
+    let text = std::fs::read_to_string(library)
+        .with_context(|| format!("reading {}", library.display()))?;
+    let table = timing_table(
+        &Group::parse(&text)?,
+        &spec.name,
+        output,
+        input,
+        kind.liberty_name(),
+    )?;
     let job = Job::new(spec, *corner, options.table_size)?;
     let arc = job
         .arcs
@@ -60,7 +67,12 @@ pub fn check_point(
         .find(|a| a.input == input && a.output == output)
         .with_context(|| format!("{} has no arc {input}->{output}", spec.name))?;
     let sims = ArcTiming::point_sims(&job, arc, slew_ns, load_pf, None, Some(kind.output_edge()));
-    let dir = options.work_dir.join(format!("{}__{}__check_{input}_{output}_{}", spec.name, corner.name(), kind.liberty_name()));
+    let dir = options.work_dir.join(format!(
+        "{}__{}__check_{input}_{output}_{}",
+        spec.name,
+        corner.name(),
+        kind.liberty_name()
+    ));
     let (outcomes, _) = job.simulate(&sims, &dir, options.ngspice_limit)?;
     Ok(InterpolationCheck {
         table: kind,

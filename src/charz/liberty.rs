@@ -15,7 +15,11 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 /// Write the library for `corner` into `dir` under the kit-style file name; returns its path.
-pub fn write_library(dir: &Path, corner: &Corner, cells: &[CellCharacterization]) -> Result<PathBuf> {
+pub fn write_library(
+    dir: &Path,
+    corner: &Corner,
+    cells: &[CellCharacterization],
+) -> Result<PathBuf> {
     std::fs::create_dir_all(dir)?;
     let path = dir.join(corner.library_file_name());
     std::fs::write(&path, library_text(corner, cells)?)?;
@@ -27,14 +31,22 @@ fn number(v: f64) -> String {
 }
 
 fn list(values: &[f64]) -> String {
-    values.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", ")
+    values
+        .iter()
+        .map(|v| number(*v))
+        .collect::<Vec<_>>()
+        .join(", ")
 }
 
 /// The Liberty text of one library holding `cells`, all characterized at `corner`.
 pub fn library_text(corner: &Corner, cells: &[CellCharacterization]) -> Result<String> {
     let vdd = corner.supply_volts;
     let mut t = String::new();
-    writeln!(t, "/* gatelabs standard cells at {}: characterized with ngspice by gatelabs::charz */", corner.name())?;
+    writeln!(
+        t,
+        "/* gatelabs standard cells at {}: characterized with ngspice by gatelabs::charz */",
+        corner.name()
+    )?;
     writeln!(t, "library (\"{}\") {{", corner.library_name())?;
     for line in [
         "technology (\"cmos\");",
@@ -55,39 +67,99 @@ pub fn library_text(corner: &Corner, cells: &[CellCharacterization]) -> Result<S
     ] {
         writeln!(t, "    {line}")?;
     }
-    writeln!(t, "    default_max_transition : {};", number(SLEW_RANGE_NS.1))?;
+    writeln!(
+        t,
+        "    default_max_transition : {};",
+        number(SLEW_RANGE_NS.1)
+    )?;
     let pct = |f: f64| number(f * 100.0);
     for edge in ["rise", "fall"] {
-        writeln!(t, "    input_threshold_pct_{edge} : {};", pct(DELAY_THRESHOLD))?;
-        writeln!(t, "    output_threshold_pct_{edge} : {};", pct(DELAY_THRESHOLD))?;
-        writeln!(t, "    slew_lower_threshold_pct_{edge} : {};", pct(SLEW_LOW))?;
-        writeln!(t, "    slew_upper_threshold_pct_{edge} : {};", pct(SLEW_HIGH))?;
+        writeln!(
+            t,
+            "    input_threshold_pct_{edge} : {};",
+            pct(DELAY_THRESHOLD)
+        )?;
+        writeln!(
+            t,
+            "    output_threshold_pct_{edge} : {};",
+            pct(DELAY_THRESHOLD)
+        )?;
+        writeln!(
+            t,
+            "    slew_lower_threshold_pct_{edge} : {};",
+            pct(SLEW_LOW)
+        )?;
+        writeln!(
+            t,
+            "    slew_upper_threshold_pct_{edge} : {};",
+            pct(SLEW_HIGH)
+        )?;
     }
     writeln!(t, "    nom_process : 1.0;")?;
     writeln!(t, "    nom_temperature : {};", number(corner.temperature_c))?;
     writeln!(t, "    nom_voltage : {};", number(vdd))?;
     writeln!(t, "    operating_conditions (\"{}\") {{", corner.name())?;
-    writeln!(t, "        process : 1.0;\n        temperature : {};\n        voltage : {};", number(corner.temperature_c), number(vdd))?;
+    writeln!(
+        t,
+        "        process : 1.0;\n        temperature : {};\n        voltage : {};",
+        number(corner.temperature_c),
+        number(vdd)
+    )?;
     writeln!(t, "    }}")?;
-    writeln!(t, "    default_operating_conditions : \"{}\";", corner.name())?;
+    writeln!(
+        t,
+        "    default_operating_conditions : \"{}\";",
+        corner.name()
+    )?;
     for (name, volts) in [("VPWR", vdd), ("VGND", 0.0), ("VPB", vdd), ("VNB", 0.0)] {
         writeln!(t, "    voltage_map (\"{name}\", {});", number(volts))?;
     }
-    let mut sizes: Vec<(usize, usize)> = cells.iter().map(|c| (c.grid.slews_ns.len(), c.grid.loads_pf.len())).collect();
+    let mut sizes: Vec<(usize, usize)> = cells
+        .iter()
+        .map(|c| (c.grid.slews_ns.len(), c.grid.loads_pf.len()))
+        .collect();
     sizes.sort();
     sizes.dedup();
     for (n1, n2) in sizes {
-        let index = |n: usize| (1..=n).map(|i| i.to_string()).collect::<Vec<_>>().join(", ");
-        writeln!(t, "    lu_table_template (\"{}\") {{", delay_template(n1, n2))?;
+        let index = |n: usize| {
+            (1..=n)
+                .map(|i| i.to_string())
+                .collect::<Vec<_>>()
+                .join(", ")
+        };
+        writeln!(
+            t,
+            "    lu_table_template (\"{}\") {{",
+            delay_template(n1, n2)
+        )?;
         writeln!(t, "        variable_1 : input_net_transition;\n        variable_2 : total_output_net_capacitance;")?;
-        writeln!(t, "        index_1 (\"{}\");\n        index_2 (\"{}\");\n    }}", index(n1), index(n2))?;
-        writeln!(t, "    power_lut_template (\"{}\") {{", energy_template(n1, n2))?;
+        writeln!(
+            t,
+            "        index_1 (\"{}\");\n        index_2 (\"{}\");\n    }}",
+            index(n1),
+            index(n2)
+        )?;
+        writeln!(
+            t,
+            "    power_lut_template (\"{}\") {{",
+            energy_template(n1, n2)
+        )?;
         writeln!(t, "        variable_1 : input_transition_time;\n        variable_2 : total_output_net_capacitance;")?;
-        writeln!(t, "        index_1 (\"{}\");\n        index_2 (\"{}\");\n    }}", index(n1), index(n2))?;
+        writeln!(
+            t,
+            "        index_1 (\"{}\");\n        index_2 (\"{}\");\n    }}",
+            index(n1),
+            index(n2)
+        )?;
     }
     for cell in cells {
         if cell.corner != *corner {
-            bail!("{} was characterized at {}, not {}", cell.cell.name, cell.corner.name(), corner.name());
+            bail!(
+                "{} was characterized at {}, not {}",
+                cell.cell.name,
+                cell.corner.name(),
+                corner.name()
+            );
         }
         write_cell(&mut t, cell)?;
     }
@@ -108,8 +180,16 @@ fn write_table(t: &mut String, group: &str, template: &str, table: &Table) -> Re
     writeln!(t, "{pad}{group} (\"{template}\") {{")?;
     writeln!(t, "{pad}    index_1 (\"{}\");", list(&table.index_1))?;
     writeln!(t, "{pad}    index_2 (\"{}\");", list(&table.index_2))?;
-    let rows: Vec<String> = table.values.iter().map(|r| format!("\"{}\"", list(r))).collect();
-    writeln!(t, "{pad}    values ({});", rows.join(&format!(", \\\n{pad}        ")))?;
+    let rows: Vec<String> = table
+        .values
+        .iter()
+        .map(|r| format!("\"{}\"", list(r)))
+        .collect();
+    writeln!(
+        t,
+        "{pad}    values ({});",
+        rows.join(&format!(", \\\n{pad}        "))
+    )?;
     writeln!(t, "{pad}}}")?;
     Ok(())
 }
@@ -119,7 +199,11 @@ fn write_cell(t: &mut String, c: &CellCharacterization) -> Result<()> {
     let s = &spec.supplies;
     writeln!(t, "    cell (\"{}\") {{", spec.name)?;
     writeln!(t, "        area : {};", number(spec.area))?;
-    writeln!(t, "        cell_leakage_power : {};", number(c.average_leakage_nw()))?;
+    writeln!(
+        t,
+        "        cell_leakage_power : {};",
+        number(c.average_leakage_nw())
+    )?;
     for l in &c.leakage {
         writeln!(t, "        leakage_power () {{\n            value : {};\n            when : \"{}\";\n        }}", number(l.power_nw), state_condition(&l.state))?;
     }
@@ -136,21 +220,57 @@ fn write_cell(t: &mut String, c: &CellCharacterization) -> Result<()> {
         }
         writeln!(t, "        }}")?;
     }
-    let related = format!("            related_power_pin : \"{}\";\n            related_ground_pin : \"{}\";", s.power, s.ground);
+    let related = format!(
+        "            related_power_pin : \"{}\";\n            related_ground_pin : \"{}\";",
+        s.power, s.ground
+    );
     for cap in &c.input_caps {
-        writeln!(t, "        pin (\"{}\") {{\n            direction : \"input\";", cap.pin)?;
+        writeln!(
+            t,
+            "        pin (\"{}\") {{\n            direction : \"input\";",
+            cap.pin
+        )?;
         writeln!(t, "            capacitance : {};", number(cap.average_pf()))?;
-        writeln!(t, "            rise_capacitance : {};\n            fall_capacitance : {};", number(cap.rise_pf), number(cap.fall_pf))?;
-        writeln!(t, "            max_transition : {};\n{related}\n        }}", number(SLEW_RANGE_NS.1))?;
+        writeln!(
+            t,
+            "            rise_capacitance : {};\n            fall_capacitance : {};",
+            number(cap.rise_pf),
+            number(cap.fall_pf)
+        )?;
+        writeln!(
+            t,
+            "            max_transition : {};\n{related}\n        }}",
+            number(SLEW_RANGE_NS.1)
+        )?;
     }
     let (n1, n2) = (c.grid.slews_ns.len(), c.grid.loads_pf.len());
     for out in &spec.outputs {
-        writeln!(t, "        pin (\"{}\") {{\n            direction : \"output\";", out.name)?;
-        writeln!(t, "            function : \"{}\";", Expr::parse(&out.function)?.to_liberty())?;
-        writeln!(t, "            max_capacitance : {};", number(*c.grid.loads_pf.last().expect("grid has loads")))?;
-        writeln!(t, "            power_down_function : \"(!{} + {})\";\n{related}", s.power, s.ground)?;
+        writeln!(
+            t,
+            "        pin (\"{}\") {{\n            direction : \"output\";",
+            out.name
+        )?;
+        writeln!(
+            t,
+            "            function : \"{}\";",
+            Expr::parse(&out.function)?.to_liberty()
+        )?;
+        writeln!(
+            t,
+            "            max_capacitance : {};",
+            number(*c.grid.loads_pf.last().expect("grid has loads"))
+        )?;
+        writeln!(
+            t,
+            "            power_down_function : \"(!{} + {})\";\n{related}",
+            s.power, s.ground
+        )?;
         for arc in c.arcs.iter().filter(|a| a.output == out.name) {
-            writeln!(t, "            timing () {{\n                related_pin : \"{}\";", arc.input)?;
+            writeln!(
+                t,
+                "            timing () {{\n                related_pin : \"{}\";",
+                arc.input
+            )?;
             writeln!(t, "                timing_sense : \"{}\";\n                timing_type : \"combinational\";", arc.sense.liberty_name())?;
             let template = delay_template(n1, n2);
             write_table(t, "cell_rise", &template, &arc.cell_rise)?;
@@ -158,10 +278,23 @@ fn write_cell(t: &mut String, c: &CellCharacterization) -> Result<()> {
             write_table(t, "rise_transition", &template, &arc.rise_transition)?;
             write_table(t, "fall_transition", &template, &arc.fall_transition)?;
             writeln!(t, "            }}")?;
-            writeln!(t, "            internal_power () {{\n                related_pin : \"{}\";", arc.input)?;
+            writeln!(
+                t,
+                "            internal_power () {{\n                related_pin : \"{}\";",
+                arc.input
+            )?;
             for edge in Edge::both() {
-                let table = if edge == Edge::Rise { &arc.rise_energy } else { &arc.fall_energy };
-                write_table(t, &format!("{}_power", edge.name()), &energy_template(n1, n2), table)?;
+                let table = if edge == Edge::Rise {
+                    &arc.rise_energy
+                } else {
+                    &arc.fall_energy
+                };
+                write_table(
+                    t,
+                    &format!("{}_power", edge.name()),
+                    &energy_template(n1, n2),
+                    table,
+                )?;
             }
             writeln!(t, "            }}")?;
         }

@@ -24,12 +24,22 @@ impl Group {
     }
 
     pub fn attribute(&self, name: &str) -> Option<&str> {
-        self.attributes.iter().find(|(n, _)| n == name).and_then(|(_, v)| v.first()).map(String::as_str)
+        self.attributes
+            .iter()
+            .find(|(n, _)| n == name)
+            .and_then(|(_, v)| v.first())
+            .map(String::as_str)
     }
 
     /// Subgroups of `kind` whose first argument is `name`.
-    pub fn named<'a>(&'a self, kind: &'a str, name: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
-        self.groups.iter().filter(move |g| g.kind == kind && g.args.first().map(String::as_str) == Some(name))
+    pub fn named<'a>(
+        &'a self,
+        kind: &'a str,
+        name: &'a str,
+    ) -> impl Iterator<Item = &'a Group> + 'a {
+        self.groups
+            .iter()
+            .filter(move |g| g.kind == kind && g.args.first().map(String::as_str) == Some(name))
     }
 
     pub fn children<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
@@ -37,29 +47,62 @@ impl Group {
     }
 
     fn numbers(&self, name: &str) -> Result<Vec<Vec<f64>>> {
-        let (_, rows) = self.attributes.iter().find(|(n, _)| n == name).with_context(|| format!("no {name}"))?;
+        let (_, rows) = self
+            .attributes
+            .iter()
+            .find(|(n, _)| n == name)
+            .with_context(|| format!("no {name}"))?;
         rows.iter()
-            .map(|row| row.split(',').map(|v| v.trim().parse::<f64>().with_context(|| format!("bad number {v:?} in {name}"))).collect())
+            .map(|row| {
+                row.split(',')
+                    .map(|v| {
+                        v.trim()
+                            .parse::<f64>()
+                            .with_context(|| format!("bad number {v:?} in {name}"))
+                    })
+                    .collect()
+            })
             .collect()
     }
 
     /// This group read as an NLDM table.
     pub fn as_table(&self) -> Result<Table> {
         let single = |name: &str| -> Result<Vec<f64>> { Ok(self.numbers(name)?.concat()) };
-        Ok(Table { index_1: single("index_1")?, index_2: single("index_2")?, values: self.numbers("values")? })
+        Ok(Table {
+            index_1: single("index_1")?,
+            index_2: single("index_2")?,
+            values: self.numbers("values")?,
+        })
     }
 }
 
 /// Table `table` (`cell_rise`, ...) of the timing arc `related_pin` -> `pin` of `cell`.
-pub fn timing_table(library: &Group, cell: &str, pin: &str, related_pin: &str, table: &str) -> Result<Table> {
-    let cell_group = library.named("cell", cell).next().with_context(|| format!("no cell {cell}"))?;
-    let pin_group = cell_group.named("pin", pin).next().with_context(|| format!("no pin {pin} in {cell}"))?;
+pub fn timing_table(
+    library: &Group,
+    cell: &str,
+    pin: &str,
+    related_pin: &str,
+    table: &str,
+) -> Result<Table> {
+    let cell_group = library
+        .named("cell", cell)
+        .next()
+        .with_context(|| format!("no cell {cell}"))?;
+    let pin_group = cell_group
+        .named("pin", pin)
+        .next()
+        .with_context(|| format!("no pin {pin} in {cell}"))?;
     let timing = pin_group
         .children("timing")
         .find(|t| t.attribute("related_pin") == Some(related_pin))
         .with_context(|| format!("no timing {related_pin}->{pin} in {cell}"))?;
-    let group = timing.children(table).next().with_context(|| format!("no {table} for {related_pin}->{pin} in {cell}"))?;
-    group.as_table().with_context(|| format!("{table} of {related_pin}->{pin} in {cell}"))
+    let group = timing
+        .children(table)
+        .next()
+        .with_context(|| format!("no {table} for {related_pin}->{pin} in {cell}"))?;
+    group
+        .as_table()
+        .with_context(|| format!("{table} of {related_pin}->{pin} in {cell}"))
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -81,14 +124,19 @@ fn tokenize(text: &str) -> Result<Vec<Token>> {
             i += text[i..].find("*/").context("unterminated comment")? + 2;
         } else if c == '"' {
             let end = text[i + 1..].find('"').context("unterminated string")? + i + 1;
-            out.push(Token::Text(text[i + 1..end].replace("\\\n", "").replace('\n', "")));
+            out.push(Token::Text(
+                text[i + 1..end].replace("\\\n", "").replace('\n', ""),
+            ));
             i = end + 1;
         } else if "(){}:;,".contains(c) {
             out.push(Token::Punct(c));
             i += 1;
         } else {
             let start = i;
-            while i < b.len() && !(b[i] as char).is_whitespace() && !"(){}:;,\"".contains(b[i] as char) {
+            while i < b.len()
+                && !(b[i] as char).is_whitespace()
+                && !"(){}:;,\"".contains(b[i] as char)
+            {
                 i += 1;
             }
             out.push(Token::Word(text[start..i].to_string()));
@@ -142,7 +190,11 @@ fn parse_statements(tokens: &[Token], at: &mut usize, into: &mut Group) -> Resul
                 *at += 1;
                 if tokens.get(*at) == Some(&Token::Punct('{')) {
                     *at += 1;
-                    let mut group = Group { kind: name, args, ..Default::default() };
+                    let mut group = Group {
+                        kind: name,
+                        args,
+                        ..Default::default()
+                    };
                     parse_statements(tokens, at, &mut group)?;
                     if tokens.get(*at) != Some(&Token::Punct('}')) {
                         bail!("group {} {:?} is not closed", group.kind, group.args);

@@ -17,10 +17,13 @@ pub struct SimOutcome {
 impl SimOutcome {
     /// The value of measure `name`, or an error saying which measurement failed.
     pub fn value(&self, name: &str) -> Result<f64> {
-        self.values
-            .get(name)
-            .copied()
-            .ok_or_else(|| anyhow!("measurement {name} failed for {}: {}", self.context, self.sim.label))
+        self.values.get(name).copied().ok_or_else(|| {
+            anyhow!(
+                "measurement {name} failed for {}: {}",
+                self.context,
+                self.sim.label
+            )
+        })
     }
 }
 
@@ -32,8 +35,13 @@ pub fn collect(stdout: &str, sims: &[Sim], context: &str) -> Vec<SimOutcome> {
         if fields.next() != Some(RESULT_MARKER) {
             continue;
         }
-        let (Some(index), Some(name), Some(text)) = (fields.next(), fields.next(), fields.next()) else { continue };
-        let (Ok(index), Ok(value)) = (index.parse::<usize>(), text.parse::<f64>()) else { continue };
+        let (Some(index), Some(name), Some(text)) = (fields.next(), fields.next(), fields.next())
+        else {
+            continue;
+        };
+        let (Ok(index), Ok(value)) = (index.parse::<usize>(), text.parse::<f64>()) else {
+            continue;
+        };
         if let Some(slot) = values.get_mut(index) {
             if value.is_finite() {
                 slot.insert(name.to_string(), value);
@@ -42,7 +50,11 @@ pub fn collect(stdout: &str, sims: &[Sim], context: &str) -> Vec<SimOutcome> {
     }
     sims.iter()
         .zip(values)
-        .map(|(sim, values)| SimOutcome { sim: sim.clone(), context: context.to_string(), values })
+        .map(|(sim, values)| SimOutcome {
+            sim: sim.clone(),
+            context: context.to_string(),
+            values,
+        })
         .collect()
 }
 
@@ -52,5 +64,5 @@ pub fn rusage_seconds(stdout: &str, label: &str) -> Option<f64> {
         .lines()
         .filter(|l| l.trim_start().starts_with(label))
         .filter_map(|l| l.split('=').nth(1)?.trim().parse().ok())
-        .last()
+        .next_back()
 }

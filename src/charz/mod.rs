@@ -53,7 +53,12 @@ pub struct SupplyPins {
 
 impl Default for SupplyPins {
     fn default() -> Self {
-        SupplyPins { power: "VPWR".into(), ground: "VGND".into(), nwell: "VPB".into(), pwell: "VNB".into() }
+        SupplyPins {
+            power: "VPWR".into(),
+            ground: "VGND".into(),
+            nwell: "VPB".into(),
+            pwell: "VNB".into(),
+        }
     }
 }
 
@@ -75,7 +80,8 @@ pub struct CellSpec {
 impl CellSpec {
     /// Read a spec from a JSON file.
     pub fn from_json_file(path: &Path) -> Result<CellSpec> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
         serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
     }
 }
@@ -92,7 +98,11 @@ pub struct CharOptions {
 
 impl CharOptions {
     pub fn new(table_size: TableSize, work_dir: &Path) -> CharOptions {
-        CharOptions { table_size, work_dir: work_dir.to_path_buf(), ngspice_limit: Duration::from_secs(1800) }
+        CharOptions {
+            table_size,
+            work_dir: work_dir.to_path_buf(),
+            ngspice_limit: Duration::from_secs(1800),
+        }
     }
 }
 
@@ -110,7 +120,11 @@ pub struct Job<'a> {
 impl<'a> Job<'a> {
     pub fn new(spec: &'a CellSpec, corner: Corner, table_size: TableSize) -> Result<Job<'a>> {
         let subckt = Subckt::load(&spec.netlist, &spec.name)?;
-        let drive = spec.outputs.iter().map(|o| subckt.drive_strength(&o.name)).fold(f64::INFINITY, f64::min);
+        let drive = spec
+            .outputs
+            .iter()
+            .map(|o| subckt.drive_strength(&o.name))
+            .fold(f64::INFINITY, f64::min);
         if spec.outputs.is_empty() {
             bail!("cell {} has no outputs", spec.name);
         }
@@ -130,12 +144,21 @@ impl<'a> Job<'a> {
     }
 
     /// Run `sims` in one ngspice session in `dir`.
-    pub fn simulate(&self, sims: &[deck::Sim], dir: &Path, limit: Duration) -> Result<(Vec<measure::SimOutcome>, SessionTiming)> {
+    pub fn simulate(
+        &self,
+        sims: &[deck::Sim],
+        dir: &Path,
+        limit: Duration,
+    ) -> Result<(Vec<measure::SimOutcome>, SessionTiming)> {
         let text = deck::render(self.spec, &self.subckt, &self.corner, sims)?;
         let (stdout, timing) = session::run(&text, dir, limit, sims.len())?;
         let outcomes = measure::collect(&stdout, sims, &self.context());
         if !sims.is_empty() && outcomes.iter().all(|o| o.values.is_empty()) {
-            bail!("ngspice produced no results for {}; see {}", self.context(), dir.join("ngspice.log").display());
+            bail!(
+                "ngspice produced no results for {}; see {}",
+                self.context(),
+                dir.join("ngspice.log").display()
+            );
         }
         Ok((outcomes, timing))
     }
@@ -193,7 +216,9 @@ pub struct CellCharacterization {
 impl CellCharacterization {
     /// The arc from `input` to `output`, if the function has one.
     pub fn arc(&self, input: &str, output: &str) -> Option<&TimingArc> {
-        self.arcs.iter().find(|a| a.input == input && a.output == output)
+        self.arcs
+            .iter()
+            .find(|a| a.input == input && a.output == output)
     }
 
     /// Average leakage over all input states, nW.
@@ -203,12 +228,18 @@ impl CellCharacterization {
 }
 
 /// Characterize `spec` at `corner` in one ngspice session with every registered procedure.
-pub fn characterize(spec: &CellSpec, corner: &Corner, options: &CharOptions) -> Result<CellCharacterization> {
+pub fn characterize(
+    spec: &CellSpec,
+    corner: &Corner,
+    options: &CharOptions,
+) -> Result<CellCharacterization> {
     let job = Job::new(spec, *corner, options.table_size)?;
     let procedures = procedures::registered();
     let plans: Vec<Vec<deck::Sim>> = procedures.iter().map(|p| p.plan(&job)).collect();
     let all: Vec<deck::Sim> = plans.iter().flatten().cloned().collect();
-    let dir = options.work_dir.join(format!("{}__{}", spec.name, corner.name()));
+    let dir = options
+        .work_dir
+        .join(format!("{}__{}", spec.name, corner.name()));
     let (outcomes, timing) = job.simulate(&all, &dir, options.ngspice_limit)?;
     let mut result = CellCharacterization {
         cell: spec.clone(),
@@ -222,7 +253,9 @@ pub fn characterize(spec: &CellSpec, corner: &Corner, options: &CharOptions) -> 
     let mut start = 0;
     for (procedure, plan) in procedures.iter().zip(&plans) {
         let mine = &outcomes[start..start + plan.len()];
-        procedure.record(&job, mine, &mut result).with_context(|| format!("{} of {}", procedure.name(), job.context()))?;
+        procedure
+            .record(&job, mine, &mut result)
+            .with_context(|| format!("{} of {}", procedure.name(), job.context()))?;
         start += plan.len();
     }
     Ok(result)

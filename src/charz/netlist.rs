@@ -10,7 +10,9 @@ use std::path::Path;
 pub const DEVICE_PREFIX: &str = "sky130_fd_pr__";
 
 /// Instance parameters of the kit FET subcircuits that we pass through from M cards.
-const FET_PARAMETERS: [&str; 12] = ["w", "l", "nf", "m", "mult", "ad", "as", "pd", "ps", "sa", "sb", "sd"];
+const FET_PARAMETERS: [&str; 12] = [
+    "w", "l", "nf", "m", "mult", "ad", "as", "pd", "ps", "sa", "sb", "sd",
+];
 
 /// Reference widths (um) of the x1 inverter's devices, the unit of drive strength.
 const X1_NFET_WIDTH_UM: f64 = 0.65;
@@ -40,7 +42,8 @@ pub struct Fet {
 impl Subckt {
     /// Read subcircuit `name` (case-insensitive) from the SPICE file at `path`.
     pub fn load(path: &Path, name: &str) -> Result<Subckt> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading netlist {}", path.display()))?;
+        let text = std::fs::read_to_string(path)
+            .with_context(|| format!("reading netlist {}", path.display()))?;
         Subckt::parse(&text, name).with_context(|| format!("subckt {name} in {}", path.display()))
     }
 
@@ -57,7 +60,11 @@ impl Subckt {
             .with_context(|| format!("no .subckt {name}"))?;
         let end = lines[start..]
             .iter()
-            .position(|l| l.split_whitespace().next().is_some_and(|k| k.eq_ignore_ascii_case(".ends")))
+            .position(|l| {
+                l.split_whitespace()
+                    .next()
+                    .is_some_and(|k| k.eq_ignore_ascii_case(".ends"))
+            })
             .map(|i| start + i)
             .with_context(|| format!(".subckt {name} has no .ends"))?;
         let pins: Vec<String> = lines[start]
@@ -86,7 +93,12 @@ impl Subckt {
             }
         }
         body.push(".ends".to_string());
-        Ok(Subckt { name: name.to_string(), pins, text: body.join("\n") + "\n", fets })
+        Ok(Subckt {
+            name: name.to_string(),
+            pins,
+            text: body.join("\n") + "\n",
+            fets,
+        })
     }
 
     /// Drive strength of `output` in x1-inverter units: for each device type, the widest
@@ -137,15 +149,25 @@ fn m_card_to_x(line: &str) -> Result<String> {
     };
     let params: Vec<&str> = tokens[6..]
         .iter()
-        .filter(|t| t.split_once('=').is_some_and(|(k, _)| FET_PARAMETERS.contains(&k.to_ascii_lowercase().as_str())))
+        .filter(|t| {
+            t.split_once('=')
+                .is_some_and(|(k, _)| FET_PARAMETERS.contains(&k.to_ascii_lowercase().as_str()))
+        })
         .cloned()
         .collect();
-    Ok(format!("X{} {} {model} {}", tokens[0], tokens[1..5].join(" "), params.join(" ")))
+    Ok(format!(
+        "X{} {} {model} {}",
+        tokens[0],
+        tokens[1..5].join(" "),
+        params.join(" ")
+    ))
 }
 
 fn parse_fet(x_line: &str) -> Result<Option<Fet>> {
     let tokens: Vec<&str> = x_line.split_whitespace().collect();
-    let Some(model) = tokens.get(5).map(|m| m.to_ascii_lowercase()) else { return Ok(None) };
+    let Some(model) = tokens.get(5).map(|m| m.to_ascii_lowercase()) else {
+        return Ok(None);
+    };
     if !model.starts_with(DEVICE_PREFIX) || !(model.contains("nfet") || model.contains("pfet")) {
         return Ok(None);
     }
@@ -176,11 +198,17 @@ pub fn spice_number(text: &str) -> Result<f64> {
     let t = text.trim().to_ascii_lowercase();
     let split = t
         .char_indices()
-        .find(|&(i, c)| c.is_ascii_alphabetic() && !(c == 'e' && t[i + 1..].starts_with(|n: char| n.is_ascii_digit() || n == '+' || n == '-')))
+        .find(|&(i, c)| {
+            c.is_ascii_alphabetic()
+                && !(c == 'e'
+                    && t[i + 1..].starts_with(|n: char| n.is_ascii_digit() || n == '+' || n == '-'))
+        })
         .map(|(i, _)| i)
         .unwrap_or(t.len());
     let (number, suffix) = t.split_at(split);
-    let value: f64 = number.parse().with_context(|| format!("not a number: {text}"))?;
+    let value: f64 = number
+        .parse()
+        .with_context(|| format!("not a number: {text}"))?;
     let scale = match suffix {
         "" => 1.0,
         s if s.starts_with("meg") => 1e6,

@@ -2,7 +2,9 @@
 //! records their results (CharLib style). [`registered`] lists them; a session runs the
 //! simulations of all of them in one ngspice process.
 use super::arcs::{ArcPlan, Edge, Sensitization};
-use super::deck::{Analysis, Drive, Measure, Quantity, Sim, SimLabel, RAMP_START_NS, SLEW_HIGH, SLEW_LOW};
+use super::deck::{
+    Analysis, Drive, Measure, Quantity, Sim, SimLabel, RAMP_START_NS, SLEW_HIGH, SLEW_LOW,
+};
 use super::function::{all_states, InputState};
 use super::measure::SimOutcome;
 use super::table::Table;
@@ -17,12 +19,21 @@ pub trait Procedure: Sync {
     /// The simulations it needs.
     fn plan(&self, job: &Job) -> Vec<Sim>;
     /// Fold the outcomes of exactly those simulations (same order) into the result.
-    fn record(&self, job: &Job, outcomes: &[SimOutcome], into: &mut CellCharacterization) -> Result<()>;
+    fn record(
+        &self,
+        job: &Job,
+        outcomes: &[SimOutcome],
+        into: &mut CellCharacterization,
+    ) -> Result<()>;
 }
 
 /// All procedures, in the order they run.
 pub fn registered() -> Vec<Box<dyn Procedure>> {
-    vec![Box::new(ArcTiming), Box::new(PinCapacitance), Box::new(StateLeakage)]
+    vec![
+        Box::new(ArcTiming),
+        Box::new(PinCapacitance),
+        Box::new(StateLeakage),
+    ]
 }
 
 /// Settling time after the input ramp: a margin plus a generous RC for the load.
@@ -38,20 +49,49 @@ fn ramp_ns(slew_ns: f64) -> f64 {
 
 /// A transient with `input` ramping under `state`'s side inputs, every output at the
 /// grid's smallest load except `loaded_output` at `load_pf`.
-fn edge_sim(job: &Job, label: SimLabel, slew_ns: f64, loaded_output: &str, load_pf: f64, measures: Vec<Measure>) -> Sim {
-    let input = label.input.clone().expect("edge simulations name their input");
+fn edge_sim(
+    job: &Job,
+    label: SimLabel,
+    slew_ns: f64,
+    loaded_output: &str,
+    load_pf: f64,
+    measures: Vec<Measure>,
+) -> Sim {
+    let input = label
+        .input
+        .clone()
+        .expect("edge simulations name their input");
     let edge = label.input_edge.expect("edge simulations name their edge");
-    let mut drives: BTreeMap<String, Drive> =
-        label.state.iter().filter(|(p, _)| **p != input).map(|(p, v)| (p.clone(), Drive::Level(*v))).collect();
+    let mut drives: BTreeMap<String, Drive> = label
+        .state
+        .iter()
+        .filter(|(p, _)| **p != input)
+        .map(|(p, v)| (p.clone(), Drive::Level(*v)))
+        .collect();
     drives.insert(input, Drive::Ramp { edge, slew_ns });
     let loads_pf = job
         .spec
         .outputs
         .iter()
-        .map(|o| (o.name.clone(), if o.name == loaded_output { load_pf } else { job.grid.loads_pf[0] }))
+        .map(|o| {
+            (
+                o.name.clone(),
+                if o.name == loaded_output {
+                    load_pf
+                } else {
+                    job.grid.loads_pf[0]
+                },
+            )
+        })
         .collect();
     let stop_ns = RAMP_START_NS + ramp_ns(slew_ns) + settle_ns(load_pf, job.drive);
-    Sim { label, analysis: Analysis::Transient { stop_ns }, drives, loads_pf, measures }
+    Sim {
+        label,
+        analysis: Analysis::Transient { stop_ns },
+        drives,
+        loads_pf,
+        measures,
+    }
 }
 
 /// The NLDM tables of a timing arc.
@@ -96,7 +136,14 @@ pub struct ArcTiming;
 
 impl ArcTiming {
     /// The simulations of one arc at one slew/load point, restricted to those producing `output_edge`.
-    pub fn point_sims(job: &Job, arc: &ArcPlan, slew_ns: f64, load_pf: f64, point: Option<(usize, usize)>, output_edge: Option<Edge>) -> Vec<Sim> {
+    pub fn point_sims(
+        job: &Job,
+        arc: &ArcPlan,
+        slew_ns: f64,
+        load_pf: f64,
+        point: Option<(usize, usize)>,
+        output_edge: Option<Edge>,
+    ) -> Vec<Sim> {
         let mut sims = Vec::new();
         for sens in &arc.sensitizations {
             for input_edge in Edge::both() {
@@ -123,10 +170,26 @@ impl ArcTiming {
                             output_edge: out_edge,
                         },
                     },
-                    Measure { name: "transition", quantity: Quantity::Transition { output: arc.output.clone(), edge: out_edge } },
-                    Measure { name: "supply_charge", quantity: Quantity::SupplyCharge },
+                    Measure {
+                        name: "transition",
+                        quantity: Quantity::Transition {
+                            output: arc.output.clone(),
+                            edge: out_edge,
+                        },
+                    },
+                    Measure {
+                        name: "supply_charge",
+                        quantity: Quantity::SupplyCharge,
+                    },
                 ];
-                sims.push(edge_sim(job, label, slew_ns, &arc.output, load_pf, measures));
+                sims.push(edge_sim(
+                    job,
+                    label,
+                    slew_ns,
+                    &arc.output,
+                    load_pf,
+                    measures,
+                ));
             }
         }
         sims
@@ -135,11 +198,19 @@ impl ArcTiming {
     /// The worst (largest) value of `kind` over outcomes, in ns.
     pub fn worst(outcomes: &[SimOutcome], kind: TableKind) -> Result<f64> {
         let mut worst: Option<f64> = None;
-        for o in outcomes.iter().filter(|o| o.sim.label.output_edge == Some(kind.output_edge())) {
+        for o in outcomes
+            .iter()
+            .filter(|o| o.sim.label.output_edge == Some(kind.output_edge()))
+        {
             let v = o.value(kind.measure_name())? * 1e9;
             worst = Some(worst.map_or(v, |w| w.max(v)));
         }
-        worst.ok_or_else(|| anyhow!("no simulation produced an output {}", kind.output_edge().name()))
+        worst.ok_or_else(|| {
+            anyhow!(
+                "no simulation produced an output {}",
+                kind.output_edge().name()
+            )
+        })
     }
 
     /// Internal energy in pJ: supply energy minus the half C V^2 the Liberty switching power accounts for.
@@ -168,23 +239,50 @@ impl Procedure for ArcTiming {
         sims
     }
 
-    fn record(&self, job: &Job, outcomes: &[SimOutcome], into: &mut CellCharacterization) -> Result<()> {
+    fn record(
+        &self,
+        job: &Job,
+        outcomes: &[SimOutcome],
+        into: &mut CellCharacterization,
+    ) -> Result<()> {
         for arc in &job.arcs {
             let table = || Table::filled(&job.grid, f64::NEG_INFINITY);
             let mut tables: BTreeMap<&str, Table> = BTreeMap::new();
-            for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"] {
+            for name in [
+                "cell_rise",
+                "cell_fall",
+                "rise_transition",
+                "fall_transition",
+                "rise_energy",
+                "fall_energy",
+            ] {
                 tables.insert(name, table());
             }
-            for o in outcomes.iter().filter(|o| o.sim.label.output.as_ref() == Some(&arc.output) && o.sim.label.input.as_ref() == Some(&arc.input)) {
-                let (i, j) = o.sim.label.point.expect("arc timing simulations carry their point");
-                let edge = o.sim.label.output_edge.expect("arc timing simulations carry their output edge").name();
+            for o in outcomes.iter().filter(|o| {
+                o.sim.label.output.as_ref() == Some(&arc.output)
+                    && o.sim.label.input.as_ref() == Some(&arc.input)
+            }) {
+                let (i, j) = o
+                    .sim
+                    .label
+                    .point
+                    .expect("arc timing simulations carry their point");
+                let edge = o
+                    .sim
+                    .label
+                    .output_edge
+                    .expect("arc timing simulations carry their output edge")
+                    .name();
                 let updates = [
                     (format!("cell_{edge}"), o.value("delay")? * 1e9),
                     (format!("{edge}_transition"), o.value("transition")? * 1e9),
                     (format!("{edge}_energy"), Self::internal_energy_pj(job, o)?),
                 ];
                 for (name, v) in updates {
-                    let cell = &mut tables.get_mut(name.as_str()).expect("table names match").values[i][j];
+                    let cell = &mut tables
+                        .get_mut(name.as_str())
+                        .expect("table names match")
+                        .values[i][j];
                     *cell = cell.max(v);
                 }
             }
@@ -215,12 +313,22 @@ impl PinCapacitance {
             .arcs
             .iter()
             .filter(|a| a.input == input)
-            .flat_map(|a| a.sensitizations.iter().map(|s: &Sensitization| s.side.clone()))
+            .flat_map(|a| {
+                a.sensitizations
+                    .iter()
+                    .map(|s: &Sensitization| s.side.clone())
+            })
             .collect();
         states.sort();
         states.dedup();
         if states.is_empty() {
-            let side: Vec<String> = job.spec.inputs.iter().filter(|p| *p != input).cloned().collect();
+            let side: Vec<String> = job
+                .spec
+                .inputs
+                .iter()
+                .filter(|p| *p != input)
+                .cloned()
+                .collect();
             states.push(all_states(&side).remove(0));
         }
         states
@@ -248,24 +356,49 @@ impl Procedure for PinCapacitance {
                         state,
                         ..Default::default()
                     };
-                    let measures = vec![Measure { name: "input_charge", quantity: Quantity::InputCharge { input: input.clone() } }];
-                    sims.push(edge_sim(job, label, slew, &job.spec.outputs[0].name, load, measures));
+                    let measures = vec![Measure {
+                        name: "input_charge",
+                        quantity: Quantity::InputCharge {
+                            input: input.clone(),
+                        },
+                    }];
+                    sims.push(edge_sim(
+                        job,
+                        label,
+                        slew,
+                        &job.spec.outputs[0].name,
+                        load,
+                        measures,
+                    ));
                 }
             }
         }
         sims
     }
 
-    fn record(&self, job: &Job, outcomes: &[SimOutcome], into: &mut CellCharacterization) -> Result<()> {
+    fn record(
+        &self,
+        job: &Job,
+        outcomes: &[SimOutcome],
+        into: &mut CellCharacterization,
+    ) -> Result<()> {
         for input in &job.spec.inputs {
             let worst = |edge: Edge| -> Result<f64> {
                 let mut worst = 0.0f64;
-                for o in outcomes.iter().filter(|o| o.sim.label.input.as_ref() == Some(input) && o.sim.label.input_edge == Some(edge)) {
-                    worst = worst.max(o.value("input_charge")?.abs() / job.corner.supply_volts * 1e12);
+                for o in outcomes.iter().filter(|o| {
+                    o.sim.label.input.as_ref() == Some(input)
+                        && o.sim.label.input_edge == Some(edge)
+                }) {
+                    worst =
+                        worst.max(o.value("input_charge")?.abs() / job.corner.supply_volts * 1e12);
                 }
                 Ok(worst)
             };
-            into.input_caps.push(InputCapacitance { pin: input.clone(), rise_pf: worst(Edge::Rise)?, fall_pf: worst(Edge::Fall)? });
+            into.input_caps.push(InputCapacitance {
+                pin: input.clone(),
+                rise_pf: worst(Edge::Rise)?,
+                fall_pf: worst(Edge::Fall)?,
+            });
         }
         Ok(())
     }
@@ -283,19 +416,37 @@ impl Procedure for StateLeakage {
         all_states(&job.spec.inputs)
             .into_iter()
             .map(|state| Sim {
-                drives: state.iter().map(|(p, v)| (p.clone(), Drive::Level(*v))).collect(),
+                drives: state
+                    .iter()
+                    .map(|(p, v)| (p.clone(), Drive::Level(*v)))
+                    .collect(),
                 loads_pf: BTreeMap::new(),
                 analysis: Analysis::OperatingPoint,
-                measures: vec![Measure { name: "supply_current", quantity: Quantity::SupplyCurrent }],
-                label: SimLabel { procedure: self.name(), state, ..Default::default() },
+                measures: vec![Measure {
+                    name: "supply_current",
+                    quantity: Quantity::SupplyCurrent,
+                }],
+                label: SimLabel {
+                    procedure: self.name(),
+                    state,
+                    ..Default::default()
+                },
             })
             .collect()
     }
 
-    fn record(&self, job: &Job, outcomes: &[SimOutcome], into: &mut CellCharacterization) -> Result<()> {
+    fn record(
+        &self,
+        job: &Job,
+        outcomes: &[SimOutcome],
+        into: &mut CellCharacterization,
+    ) -> Result<()> {
         for o in outcomes {
             let power_nw = -o.value("supply_current")? * job.corner.supply_volts * 1e9;
-            into.leakage.push(LeakageState { state: o.sim.label.state.clone(), power_nw });
+            into.leakage.push(LeakageState {
+                state: o.sim.label.state.clone(),
+                power_nw,
+            });
         }
         Ok(())
     }

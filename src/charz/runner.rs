@@ -22,11 +22,12 @@ impl JobOutcome {
     pub fn summary(&self) -> String {
         match &self.result {
             Ok(c) => format!(
-                "{} {}: {:.2} s job, ngspice {:.2} s wall, {:.2} s analysis ({:.0} % of ngspice wall), {} simulations",
+                "{} {}: {:.2} s job, ngspice {:.2} s wall ({:.2} s by its own clock), {:.2} s analysis ({:.0} % of ngspice wall), {} simulations",
                 self.cell,
                 self.corner.name(),
                 self.seconds,
                 c.timing.wall_seconds,
+                c.timing.elapsed_seconds,
                 c.timing.analysis_seconds,
                 100.0 * c.timing.simulation_share(),
                 c.timing.simulations
@@ -38,7 +39,10 @@ impl JobOutcome {
 
 /// Every cell at every corner.
 pub fn all_jobs(cells: &[CellSpec], corners: &[Corner]) -> Vec<(CellSpec, Corner)> {
-    cells.iter().flat_map(|c| corners.iter().map(move |k| (c.clone(), *k))).collect()
+    cells
+        .iter()
+        .flat_map(|c| corners.iter().map(move |k| (c.clone(), *k)))
+        .collect()
 }
 
 /// Run `jobs` in parallel, printing one summary line per finished job above a progress bar.
@@ -54,7 +58,12 @@ pub fn characterize_all(jobs: &[(CellSpec, Corner)], options: &CharOptions) -> V
         .map(|(spec, corner)| {
             let start = Instant::now();
             let result = characterize(spec, corner, options);
-            let outcome = JobOutcome { cell: spec.name.clone(), corner: *corner, seconds: start.elapsed().as_secs_f64(), result };
+            let outcome = JobOutcome {
+                cell: spec.name.clone(),
+                corner: *corner,
+                seconds: start.elapsed().as_secs_f64(),
+                result,
+            };
             // println on a hidden bar (no terminal) prints nothing; suspend always runs.
             bar.suspend(|| eprintln!("{}", outcome.summary()));
             bar.inc(1);
@@ -67,7 +76,10 @@ pub fn characterize_all(jobs: &[(CellSpec, Corner)], options: &CharOptions) -> V
 
 /// Totals over `outcomes`: summed ngspice wall and analysis time and the simulation share.
 pub fn totals(outcomes: &[JobOutcome]) -> String {
-    let ok: Vec<&CellCharacterization> = outcomes.iter().filter_map(|o| o.result.as_ref().ok()).collect();
+    let ok: Vec<&CellCharacterization> = outcomes
+        .iter()
+        .filter_map(|o| o.result.as_ref().ok())
+        .collect();
     let wall: f64 = ok.iter().map(|c| c.timing.wall_seconds).sum();
     let analysis: f64 = ok.iter().map(|c| c.timing.analysis_seconds).sum();
     let sims: usize = ok.iter().map(|c| c.timing.simulations).sum();
@@ -77,7 +89,11 @@ pub fn totals(outcomes: &[JobOutcome]) -> String {
         outcomes.len(),
         wall,
         analysis,
-        if wall > 0.0 { 100.0 * analysis / wall } else { 0.0 },
+        if wall > 0.0 {
+            100.0 * analysis / wall
+        } else {
+            0.0
+        },
         sims
     )
 }
@@ -86,11 +102,17 @@ pub fn totals(outcomes: &[JobOutcome]) -> String {
 pub fn write_libraries(dir: &Path, outcomes: &[JobOutcome]) -> Result<Vec<PathBuf>> {
     let mut by_corner: Vec<(Corner, Vec<CellCharacterization>)> = Vec::new();
     for o in outcomes {
-        let c = o.result.as_ref().map_err(|e| anyhow::anyhow!("{} {}: {e:#}", o.cell, o.corner.name()))?;
+        let c = o
+            .result
+            .as_ref()
+            .map_err(|e| anyhow::anyhow!("{} {}: {e:#}", o.cell, o.corner.name()))?;
         match by_corner.iter_mut().find(|(k, _)| *k == o.corner) {
             Some((_, cells)) => cells.push(c.clone()),
             None => by_corner.push((o.corner, vec![c.clone()])),
         }
     }
-    by_corner.iter().map(|(corner, cells)| liberty::write_library(dir, corner, cells)).collect()
+    by_corner
+        .iter()
+        .map(|(corner, cells)| liberty::write_library(dir, corner, cells))
+        .collect()
 }

@@ -31,7 +31,12 @@ impl SessionTiming {
 }
 
 /// Write `deck` (and the kit's ngspice init) into `dir`, run `ngspice -b`, return stdout.
-pub fn run(deck: &str, dir: &Path, limit: Duration, simulations: usize) -> Result<(String, SessionTiming)> {
+pub fn run(
+    deck: &str,
+    dir: &Path,
+    limit: Duration,
+    simulations: usize,
+) -> Result<(String, SessionTiming)> {
     std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
     std::fs::write(dir.join(".spiceinit"), SPICEINIT)?;
     std::fs::write(dir.join("deck.sp"), deck)?;

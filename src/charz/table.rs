@@ -48,7 +48,9 @@ impl TableGrid {
 
 fn geometric(first: f64, last: f64, n: usize) -> Vec<f64> {
     let ratio = (last / first).powf(1.0 / (n - 1) as f64);
-    (0..n).map(|i| round_sig(first * ratio.powi(i as i32), 6)).collect()
+    (0..n)
+        .map(|i| round_sig(first * ratio.powi(i as i32), 6))
+        .collect()
 }
 
 fn round_sig(v: f64, digits: i32) -> f64 {
@@ -88,6 +90,10 @@ impl Table {
 /// The index segment holding `x` and the fraction of the way along it.
 fn segment(index: &[f64], x: f64) -> (usize, f64) {
     let last = index.len() - 2;
-    let i = index.windows(2).position(|w| x <= w[1]).unwrap_or(last).min(last);
+    let i = index
+        .windows(2)
+        .position(|w| x <= w[1])
+        .unwrap_or(last)
+        .min(last);
     (i, (x - index[i]) / (index[i + 1] - index[i]))
 }

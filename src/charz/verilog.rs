@@ -15,27 +15,57 @@ pub fn write_model(c: &CellCharacterization) -> Result<String> {
     let spec = &c.cell;
     let s = &spec.supplies;
     let mut v = String::new();
-    writeln!(v, "// {}: functional model with path delays at {} (gatelabs::charz)", spec.name, c.corner.name())?;
+    writeln!(
+        v,
+        "// {}: functional model with path delays at {} (gatelabs::charz)",
+        spec.name,
+        c.corner.name()
+    )?;
     writeln!(v, "`timescale 1ns / 1ps")?;
     writeln!(v, "`celldefine")?;
     let outputs: Vec<&str> = spec.outputs.iter().map(|o| o.name.as_str()).collect();
-    let ports: Vec<&str> = outputs.iter().cloned().chain(spec.inputs.iter().map(String::as_str)).collect();
+    let ports: Vec<&str> = outputs
+        .iter()
+        .cloned()
+        .chain(spec.inputs.iter().map(String::as_str))
+        .collect();
     writeln!(v, "module {} (\n    {}", spec.name, ports.join(",\n    "))?;
-    writeln!(v, "`ifdef USE_POWER_PINS\n    , {}, {}, {}, {}\n`endif\n);", s.power, s.ground, s.nwell, s.pwell)?;
+    writeln!(
+        v,
+        "`ifdef USE_POWER_PINS\n    , {}, {}, {}, {}\n`endif\n);",
+        s.power, s.ground, s.nwell, s.pwell
+    )?;
     for o in &outputs {
         writeln!(v, "    output {o};")?;
     }
     for i in &spec.inputs {
         writeln!(v, "    input {i};")?;
     }
-    writeln!(v, "`ifdef USE_POWER_PINS\n    inout {}, {}, {}, {};\n`endif", s.power, s.ground, s.nwell, s.pwell)?;
+    writeln!(
+        v,
+        "`ifdef USE_POWER_PINS\n    inout {}, {}, {}, {};\n`endif",
+        s.power, s.ground, s.nwell, s.pwell
+    )?;
     for o in &spec.outputs {
-        writeln!(v, "    assign {} = {};", o.name, Expr::parse(&o.function)?.to_verilog())?;
+        writeln!(
+            v,
+            "    assign {} = {};",
+            o.name,
+            Expr::parse(&o.function)?.to_verilog()
+        )?;
     }
     writeln!(v, "    specify")?;
     for arc in &c.arcs {
-        let mid = |t: &super::table::Table| t.values[t.values.len() / 2][t.index_2.len() / 2].max(0.0);
-        writeln!(v, "        ({} => {}) = ({:.4}, {:.4});", arc.input, arc.output, mid(&arc.cell_rise), mid(&arc.cell_fall))?;
+        let mid =
+            |t: &super::table::Table| t.values[t.values.len() / 2][t.index_2.len() / 2].max(0.0);
+        writeln!(
+            v,
+            "        ({} => {}) = ({:.4}, {:.4});",
+            arc.input,
+            arc.output,
+            mid(&arc.cell_rise),
+            mid(&arc.cell_fall)
+        )?;
     }
     writeln!(v, "    endspecify\nendmodule\n`endcelldefine")?;
     Ok(v)
@@ -64,9 +94,18 @@ fn module_ports(text: &str, name: &str) -> Result<Vec<String>> {
     let start = text
         .match_indices("module")
         .map(|(i, _)| i)
-        .find(|&i| text[i + 6..].trim_start().starts_with(name) && text[i + 6..].trim_start()[name.len()..].trim_start().starts_with('('))
+        .find(|&i| {
+            text[i + 6..].trim_start().starts_with(name)
+                && text[i + 6..].trim_start()[name.len()..]
+                    .trim_start()
+                    .starts_with('(')
+        })
         .with_context(|| format!("no module {name}"))?;
-    let header = &text[start..start + text[start..].find(");").context("unterminated module header")?];
+    let header = &text[start
+        ..start
+            + text[start..]
+                .find(");")
+                .context("unterminated module header")?];
     let mut ports = Vec::new();
     let mut skipping = false;
     for line in header.lines() {
@@ -77,7 +116,11 @@ fn module_ports(text: &str, name: &str) -> Result<Vec<String>> {
             skipping = false;
         } else if !skipping {
             let body = l.split_once('(').map_or(l, |(_, b)| b);
-            ports.extend(body.split(|c: char| !(c.is_alphanumeric() || c == '_')).filter(|w| !w.is_empty() && *w != "module" && *w != name).map(str::to_string));
+            ports.extend(
+                body.split(|c: char| !(c.is_alphanumeric() || c == '_'))
+                    .filter(|w| !w.is_empty() && *w != "module" && *w != name)
+                    .map(str::to_string),
+            );
         }
     }
     Ok(ports)
@@ -86,26 +129,58 @@ fn module_ports(text: &str, name: &str) -> Result<Vec<String>> {
 /// Simulate the model in `model` with iverilog over every input vector of `spec` and compare
 /// each output with its Liberty function. Runs in `work_dir`.
 pub fn check_model(model: &Path, spec: &CellSpec, work_dir: &Path) -> Result<VerilogCheck> {
-    let text = std::fs::read_to_string(model).with_context(|| format!("reading {}", model.display()))?;
+    let text =
+        std::fs::read_to_string(model).with_context(|| format!("reading {}", model.display()))?;
     let ports = module_ports(&text, &spec.name)?;
     let n = spec.inputs.len();
-    let mut connections: Vec<String> = spec.inputs.iter().enumerate().map(|(i, p)| format!(".{p}(in[{}])", n - 1 - i)).collect();
-    connections.extend(spec.outputs.iter().map(|o| format!(".{0}(out_{0})", o.name)));
+    let mut connections: Vec<String> = spec
+        .inputs
+        .iter()
+        .enumerate()
+        .map(|(i, p)| format!(".{p}(in[{}])", n - 1 - i))
+        .collect();
+    connections.extend(
+        spec.outputs
+            .iter()
+            .map(|o| format!(".{0}(out_{0})", o.name)),
+    );
     let s = &spec.supplies;
-    for (pin, level) in [(&s.power, "1'b1"), (&s.nwell, "1'b1"), (&s.ground, "1'b0"), (&s.pwell, "1'b0")] {
+    for (pin, level) in [
+        (&s.power, "1'b1"),
+        (&s.nwell, "1'b1"),
+        (&s.ground, "1'b0"),
+        (&s.pwell, "1'b0"),
+    ] {
         if ports.iter().any(|p| p == pin) {
             connections.push(format!(".{pin}({level})"));
         }
     }
     let mut tb = String::new();
-    writeln!(tb, "`timescale 1ns / 1ps\nmodule gatelabs_check;\n    reg [{}:0] in;", n - 1)?;
+    writeln!(
+        tb,
+        "`timescale 1ns / 1ps\nmodule gatelabs_check;\n    reg [{}:0] in;",
+        n - 1
+    )?;
     for o in &spec.outputs {
         writeln!(tb, "    wire out_{};", o.name)?;
     }
-    writeln!(tb, "    {} dut ({});\n    integer i;", spec.name, connections.join(", "))?;
+    writeln!(
+        tb,
+        "    {} dut ({});\n    integer i;",
+        spec.name,
+        connections.join(", ")
+    )?;
     let formats = vec!["%b"; spec.outputs.len()].join(" ");
-    let outs: Vec<String> = spec.outputs.iter().map(|o| format!("out_{}", o.name)).collect();
-    writeln!(tb, "    initial begin\n        for (i = 0; i < {}; i = i + 1) begin", 1u64 << n)?;
+    let outs: Vec<String> = spec
+        .outputs
+        .iter()
+        .map(|o| format!("out_{}", o.name))
+        .collect();
+    writeln!(
+        tb,
+        "    initial begin\n        for (i = 0; i < {}; i = i + 1) begin",
+        1u64 << n
+    )?;
     writeln!(tb, "            in = i;\n            #100;\n            $display(\"@@ %b {formats}\", in, {});", outs.join(", "))?;
     writeln!(tb, "        end\n        $finish;\n    end\nendmodule")?;
     std::fs::create_dir_all(work_dir)?;
@@ -113,29 +188,57 @@ pub fn check_model(model: &Path, spec: &CellSpec, work_dir: &Path) -> Result<Ver
     let model_abs = std::fs::canonicalize(model)?;
     let model_arg = model_abs.to_string_lossy();
     let limit = Duration::from_secs(60);
-    let compile = tool::run("iverilog", &["-gspecify", "-o", "check.vvp", "check_tb.v", &model_arg], work_dir, limit)?;
+    let compile = tool::run(
+        "iverilog",
+        &["-gspecify", "-o", "check.vvp", "check_tb.v", &model_arg],
+        work_dir,
+        limit,
+    )?;
     if compile.status != Some(0) {
-        bail!("iverilog failed on {}:\n{}", model.display(), compile.text());
+        bail!(
+            "iverilog failed on {}:\n{}",
+            model.display(),
+            compile.text()
+        );
     }
     let sim = tool::run("vvp", &["-n", "check.vvp"], work_dir, limit)?;
-    let mut check = VerilogCheck { vectors: 0, mismatches: Vec::new() };
-    let functions: Vec<Expr> = spec.outputs.iter().map(|o| Expr::parse(&o.function)).collect::<Result<_>>()?;
+    let mut check = VerilogCheck {
+        vectors: 0,
+        mismatches: Vec::new(),
+    };
+    let functions: Vec<Expr> = spec
+        .outputs
+        .iter()
+        .map(|o| Expr::parse(&o.function))
+        .collect::<Result<_>>()?;
     let states = all_states(&spec.inputs);
     for line in sim.stdout.lines().filter_map(|l| l.strip_prefix("@@ ")) {
         let fields: Vec<&str> = line.split_whitespace().collect();
-        let code = u64::from_str_radix(fields[0], 2).with_context(|| format!("bad vector line {line:?}"))?;
+        let code = u64::from_str_radix(fields[0], 2)
+            .with_context(|| format!("bad vector line {line:?}"))?;
         let state = &states[code as usize];
         for ((o, f), got) in spec.outputs.iter().zip(&functions).zip(&fields[1..]) {
             let expected = if f.eval(state)? { '1' } else { '0' };
             let simulated = got.chars().next().unwrap_or('?');
             if simulated != expected {
-                check.mismatches.push(Mismatch { inputs: fields[0].to_string(), output: o.name.clone(), expected, simulated });
+                check.mismatches.push(Mismatch {
+                    inputs: fields[0].to_string(),
+                    output: o.name.clone(),
+                    expected,
+                    simulated,
+                });
             }
         }
         check.vectors += 1;
     }
     if check.vectors != states.len() {
-        bail!("vvp printed {} of {} vectors for {}:\n{}", check.vectors, states.len(), model.display(), sim.text());
+        bail!(
+            "vvp printed {} of {} vectors for {}:\n{}",
+            check.vectors,
+            states.len(),
+            model.display(),
+            sim.text()
+        );
     }
     Ok(check)
 }

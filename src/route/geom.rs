@@ -44,6 +44,16 @@ impl Rect {
         x_gap >= space || y_gap >= space
     }
 
+    /// True when the interiors intersect.
+    pub fn overlaps(&self, o: &Rect) -> bool {
+        self.x0 < o.x1 && o.x0 < self.x1 && self.y0 < o.y1 && o.y0 < self.y1
+    }
+
+    /// Mirror image about the horizontal line `y = axis2 / 2`.
+    pub fn mirror_y(&self, axis2: i64) -> Rect {
+        Rect::new(self.x0, axis2 - self.y1, self.x1, axis2 - self.y0)
+    }
+
     /// True when the two share an edge segment or area (corner contact does not count).
     pub fn touches(&self, o: &Rect) -> bool {
         let ox = self.x1.min(o.x1) - self.x0.max(o.x0);

@@ -1,6 +1,6 @@
 //! GDS writer: one structure per cell, 1 nm database units, fixed dates so a rebuild is
 //! byte-identical.
-use crate::layout::{Layout, Rect};
+use crate::layout::{around, Layout, Rect};
 use crate::tech::{GdsLayer, Layer};
 use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
 
@@ -50,7 +50,7 @@ pub fn to_struct(layout: &Layout) -> GdsStruct {
         // Well labels carry a small pin shape, as Magic expects for a port on a well.
         if matches!(label.layer, Layer::Nwell | Layer::Pwell) {
             if let Some(pin) = label.layer.pin() {
-                s.elems.push(boundary(pin, &Rect::centred(label.x, label.y, 85, 85)));
+                s.elems.push(boundary(pin, &around(label.x, label.y, 85, 85)));
             }
         }
     }

@@ -1,0 +1,63 @@
+//! `sim`: the extracted netlist with R and C, simulated over every legal vector at tt and
+//! ss, each checked output compared with the Verilog model's value against the lab's
+//! VOL/VOH thresholds. Vectors where the model leaves an output at `z` are skipped. The
+//! score is the share of samples that reach their level.
+use super::{Check, Context, Outcome};
+use crate::grade::sim::{self, Sample};
+use crate::signoff::extract::subckt_pins;
+
+pub struct Sim;
+
+/// Failing samples listed in the details.
+const SHOWN_FAILURES: usize = 8;
+
+impl Check for Sim {
+    fn name(&self) -> &'static str {
+        "sim"
+    }
+
+    fn run(&self, ctx: &mut Context) -> Outcome {
+        let Some(extraction) = &ctx.extraction else {
+            return Outcome::blocked("extract");
+        };
+        let netlist = &extraction.rc_spice;
+        let Some(ports) = std::fs::read_to_string(netlist).ok().and_then(|t| subckt_pins(&t, &ctx.lab.cell)) else {
+            return Outcome::fail(format!("no .subckt {} in {}", ctx.lab.cell, netlist.display()));
+        };
+        let dir = ctx.work_dir.join("sim");
+        let report = match sim::simulate(netlist, &ports, ctx.lab, ctx.expected, &dir, ctx.limit) {
+            Ok(report) => report,
+            Err(e) => return Outcome::fail(format!("cannot simulate: {e:#}")),
+        };
+        let log = dir.join("ngspice.log");
+        let total = report.samples.len();
+        if total == 0 {
+            return Outcome::pass("the model drives no checked output on any legal vector: nothing to compare").with_file(log);
+        }
+        let failed: Vec<&Sample> = report.samples.iter().filter(|s| !s.passed).collect();
+        let passed = total - failed.len();
+        let corners: Vec<String> = sim::corners().iter().map(|c| c.name()).collect();
+        if failed.is_empty() {
+            return Outcome::pass(format!("all {total} output levels right at {}", corners.join(" and "))).with_file(log);
+        }
+        let no_value = failed.iter().filter(|s| s.volts.is_none()).count();
+        let mut reason = format!("{passed} of {total} output levels right");
+        if no_value > 0 {
+            reason.push_str(&format!("; {no_value} without a value (simulation did not converge or failed)"));
+        }
+        let mut details: Vec<String> = failed.iter().take(SHOWN_FAILURES).map(|s| describe(s, ctx)).collect();
+        if failed.len() > SHOWN_FAILURES {
+            details.push(format!("... and {} more", failed.len() - SHOWN_FAILURES));
+        }
+        details.extend(report.errors.iter().take(3).map(|e| format!("ngspice: {e}")));
+        Outcome::scored(passed as f64 / total as f64, reason).with_details(details).with_file(log)
+    }
+}
+
+/// `tt_027C_1v80 A=1 EN=1 EN_B=0: Y = 1.05 V, expected 1 (>= 1.62 V)`.
+fn describe(s: &Sample, ctx: &Context) -> String {
+    let inputs = ctx.expected[s.vector].describe(ctx.lab);
+    let bound = if s.expected == '0' { "<=" } else { ">=" };
+    let got = s.volts.map_or("no value".to_string(), |v| format!("{v:.3} V"));
+    format!("{} {inputs}: {} = {got}, expected {} ({bound} {:.2} V)", s.corner, s.output, s.expected, s.limit_volts)
+}

@@ -1,0 +1,105 @@
+//! Showing grades: a readable table per submission, JSON, a one-line summary for the
+//! progress display, and the CSV gradebook (one row per submission, one score column per
+//! check).
+use super::checks;
+use super::Grade;
+use anyhow::{Context, Result};
+use std::fmt::Write;
+use std::path::Path;
+
+/// Width of the check-name column.
+const NAME_WIDTH: usize = 12;
+
+/// The table of one submission: check, score, reason, then details and files indented.
+pub fn table(grade: &Grade) -> String {
+    let mut t = String::new();
+    let _ = writeln!(
+        t,
+        "lab {}, submission {} ({}): {} of {} checks pass, score {:.2} / {}",
+        grade.lab,
+        grade.submission,
+        grade.path.display(),
+        grade.checks.iter().filter(|c| c.passed).count(),
+        grade.checks.len(),
+        grade.total(),
+        grade.checks.len()
+    );
+    let _ = writeln!(t, "{:<NAME_WIDTH$} {:>5}  reason", "check", "score");
+    let indent = " ".repeat(NAME_WIDTH + 8);
+    for c in &grade.checks {
+        let mark = if c.passed { "" } else { "  FAIL" };
+        let mut reason = c.outcome.reason.lines();
+        let _ = writeln!(t, "{:<NAME_WIDTH$} {:>5.2}  {}{mark}", c.check, c.outcome.score, reason.next().unwrap_or(""));
+        for line in reason.chain(c.outcome.details.iter().flat_map(|d| d.lines())) {
+            let _ = writeln!(t, "{indent}{line}");
+        }
+        for file in &c.outcome.files {
+            let _ = writeln!(t, "{indent}see {}", file.display());
+        }
+    }
+    t
+}
+
+/// `alice: 5/7 pass (build ok, ..., lvs FAIL) in 12.3 s`, for progress output.
+pub fn summary_line(grade: &Grade) -> String {
+    let failed: Vec<&str> = grade.checks.iter().filter(|c| !c.passed).map(|c| c.check).collect();
+    let verdict = if failed.is_empty() { "all pass".to_string() } else { format!("fails {}", failed.join(", ")) };
+    format!(
+        "{}: {:.2} / {} ({verdict}) in {:.1} s",
+        grade.submission,
+        grade.total(),
+        grade.checks.len(),
+        grade.seconds
+    )
+}
+
+pub fn json<T: serde::Serialize>(value: &T) -> Result<String> {
+    Ok(serde_json::to_string_pretty(value)?)
+}
+
+/// The gradebook: `submission,<check>...,total,passed`.
+pub fn gradebook_csv(grades: &[Grade]) -> String {
+    let mut csv = String::from("submission");
+    for name in checks::names() {
+        csv.push(',');
+        csv.push_str(name);
+    }
+    csv.push_str(",total,passed\n");
+    for g in grades {
+        csv.push_str(&csv_field(&g.submission));
+        for name in checks::names() {
+            let score = g.checks.iter().find(|c| c.check == name).map_or(0.0, |c| c.outcome.score);
+            let _ = write!(csv, ",{score:.2}");
+        }
+        let _ = writeln!(csv, ",{:.2},{}", g.total(), g.passed());
+    }
+    csv
+}
+
+pub fn write_gradebook(path: &Path, grades: &[Grade]) -> Result<()> {
+    if let Some(dir) = path.parent().filter(|d| !d.as_os_str().is_empty()) {
+        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+    }
+    std::fs::write(path, gradebook_csv(grades)).with_context(|| format!("writing {}", path.display()))
+}
+
+/// A CSV field, quoted when it holds a comma, quote or line break.
+fn csv_field(s: &str) -> String {
+    if s.contains([',', '"', '\n', '\r']) {
+        format!("\"{}\"", s.replace('"', "\"\""))
+    } else {
+        s.to_string()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn awkward_names_are_quoted() {
+        assert_eq!(csv_field("alice"), "alice");
+        assert_eq!(csv_field("a,b"), "\"a,b\"");
+        assert_eq!(csv_field("say \"hi\""), "\"say \"\"hi\"\"\"");
+    }
+}
