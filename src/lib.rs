@@ -20,3 +20,4 @@ pub mod write;
 pub mod build;
 pub mod routescript;
 pub mod signoff;
+pub mod grade;

@@ -29,6 +29,8 @@ enum Command {
         #[arg(long, default_value = "build/signoff")]
         out: PathBuf,
     },
+    /// Grade a lab submission (or a folder of them): build, template, DRC, extraction, LVS, simulation.
+    Grade(gatelabs::grade::GradeArgs),
 }
 
 fn main() -> ExitCode {
@@ -43,6 +45,7 @@ fn main() -> ExitCode {
             Ok::<(), anyhow::Error>(())
         }),
         Command::Signoff { cells, built, out } => signoff(&cells, &built, &out),
+        Command::Grade(args) => gatelabs::grade::run(&args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

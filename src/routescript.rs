@@ -2,8 +2,10 @@
 //! net, in what order, at what costs, around which blockages, and which wires are kept
 //! as drawn. One statement per line, `#` starts a comment:
 //!
+//! Without a `router` line only the nets named by `order` or `net` are wired.
+//!
 //! ```text
-//! router maze                       # default router: maze | track
+//! router maze                       # default router for every net: maze | track
 //! order Y A                         # routed first, in this order; other nets follow by name
 //! cost length=1 bend=100 via=1000 met1=1
 //! net A router=track                # per-net router and costs
@@ -147,7 +149,16 @@ impl RouteScript {
         for unknown in self.order.iter().filter(|n| !layout.terminals.contains_key(*n)) {
             anyhow::bail!("router script orders net `{unknown}`, which the cell does not have");
         }
-        names.extend(layout.terminals.keys().filter(|n| !self.order.contains(n)).cloned());
+        // Without a default router only the nets the script names are wired: a student
+        // skeleton routes nothing until the student says what to route.
+        names.extend(
+            layout
+                .terminals
+                .keys()
+                .filter(|n| !self.order.contains(n))
+                .filter(|n| self.default_router.is_some() || self.per_net.contains_key(*n))
+                .cloned(),
+        );
         let index: BTreeMap<&str, usize> = names.iter().enumerate().map(|(i, n)| (n.as_str(), i)).collect();
         let mut fixed: Vec<route::Shape> = layout
             .shapes
