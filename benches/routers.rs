@@ -173,4 +173,37 @@ fn main() {
         prev_maze = Some((side, maze));
         prev_track = Some((side, track));
     }
+    lab_cells();
 }
+
+/// Routing time of every lab cell from its sources, both routers forced in turn.
+fn lab_cells() {
+    use gatelabs::build::CellSources;
+    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+    let mut dirs: Vec<_> = std::fs::read_dir(&root).unwrap().map(|e| e.unwrap().path()).collect();
+    dirs.sort();
+    println!();
+    println!("| cell | generate + route ms (script's routers) | nets routed |");
+    println!("|---|---|---|");
+    let mut total = 0.0;
+    for dir in dirs {
+        let src = CellSources::new(&dir);
+        if !src.view("sym").exists() {
+            continue;
+        }
+        let mut best = f64::MAX;
+        let mut nets = String::from("failed");
+        for _ in 0..5 {
+            let t = std::time::Instant::now();
+            let built = src.build();
+            best = best.min(t.elapsed().as_secs_f64() * 1e3);
+            if let Ok(b) = built {
+                nets = b.routes.len().to_string();
+            }
+        }
+        total += best;
+        println!("| {} | {best:.2} | {nets} |", src.short_name);
+    }
+    println!("| all lab cells, one core | {total:.2} | |");
+}
+

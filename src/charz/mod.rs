@@ -119,15 +119,15 @@ pub struct Job<'a> {
 
 impl<'a> Job<'a> {
     pub fn new(spec: &'a CellSpec, corner: Corner, table_size: TableSize) -> Result<Job<'a>> {
+        if spec.outputs.is_empty() {
+            bail!("cell {} has no outputs", spec.name);
+        }
         let subckt = Subckt::load(&spec.netlist, &spec.name)?;
         let drive = spec
             .outputs
             .iter()
             .map(|o| subckt.drive_strength(&o.name))
             .fold(f64::INFINITY, f64::min);
-        if spec.outputs.is_empty() {
-            bail!("cell {} has no outputs", spec.name);
-        }
         Ok(Job {
             spec,
             corner,
