@@ -314,6 +314,38 @@ impl Layout {
         }
     }
 
+    /// The cell's signal pins: every pin but the supplies and the wells.
+    pub fn signal_pins(&self) -> Vec<&str> {
+        let supplies: Vec<&str> = self.template.rails.iter().map(|r| r.net).chain(["VPB", "VNB"]).collect();
+        self.pins.iter().map(|p| p.as_str()).filter(|p| !supplies.contains(p)).collect()
+    }
+
+    /// A met1 landing pad of the kit's li1-met1 via (L1M1_PR) at `(x, y)` that keeps
+    /// met1 spacing from every met1 shape of another net, trying both orientations.
+    pub fn legal_access_pad(&self, net: &str, x: i64, y: i64) -> Option<Rect> {
+        let r = RULES;
+        let long = r.mcon_size + 2 * r.met1_encl_mcon_end;
+        let short = r.mcon_size + 2 * r.met1_encl_mcon;
+        [around(x, y, half(long), half(short)), around(x, y, half(short), half(long))].into_iter().find(|pad| {
+            self.shapes
+                .iter()
+                .filter(|s| s.layer == Layer::Met1 && s.net.as_deref() != Some(net))
+                .all(|s| s.rect.is_spaced(pad, r.met1_space))
+        })
+    }
+
+    /// A point on `net`'s li1 where a block router can drop a via: the mcon fits inside
+    /// the li1 and its met1 pad keeps clear of other nets' met1. None when the pin is
+    /// unreachable from met1.
+    pub fn pin_access_point(&self, net: &str) -> Option<(i64, i64)> {
+        let h = half(RULES.mcon_size);
+        self.net_shapes(Layer::Li1, net).find_map(|s| {
+            let xs = (s.rect.x0 + h..=s.rect.x1 - h).step_by(5);
+            xs.flat_map(|x| (s.rect.y0 + h..=s.rect.y1 - h).step_by(5).map(move |y| (x, y)))
+                .find(|&(x, y)| self.legal_access_pad(net, x, y).is_some())
+        })
+    }
+
     /// Shapes on `layer` belonging to `net`.
     pub fn net_shapes<'a>(&'a self, layer: Layer, net: &'a str) -> impl Iterator<Item = &'a Shape> + 'a {
         self.shapes.iter().filter(move |s| s.layer == layer && s.net.as_deref() == Some(net))

@@ -180,6 +180,14 @@ impl RouteScript {
                 }
             }
         }
+        // Keep a via landing free on each signal pin so a block router can reach it.
+        for pin in layout.signal_pins() {
+            let Some(&net) = index.get(pin) else { continue };
+            let reserved = layout.terminals[pin].iter().find_map(|t| layout.legal_access_pad(pin, layout.xs[t.ix], layout.ys[t.iy]));
+            if let Some(rect) = reserved {
+                fixed.push(route::Shape { layer: ShapeLayer::Met1, rect, net: Some(net) });
+            }
+        }
         for (layer, rect) in &self.blockages {
             fixed.push(route::Shape { layer: shape_layer(*layer).unwrap(), rect: *rect, net: None });
         }

@@ -16,9 +16,16 @@ MACRO gatelabs__tg_1
                 RECT 0.195 0.255 0.365 0.585 ;
                 RECT 1.155 2.135 1.325 2.465 ;
                 RECT 0.195 0.255 0.365 0.765 ;
-                RECT 1.155 2.125 1.325 2.465 ;
+                RECT 1.395 2.125 1.565 2.465 ;
+                RECT 1.155 2.295 1.565 2.465 ;
                 RECT 0.195 0.595 0.365 0.765 ;
-                RECT 1.155 2.125 1.325 2.295 ;
+                RECT 1.395 2.125 1.565 2.295 ;
+            LAYER met1 ;
+                RECT 0.210 0.610 0.350 0.920 ;
+                RECT 0.210 0.780 1.550 0.920 ;
+                RECT 1.410 0.780 1.550 2.280 ;
+                RECT 0.165 0.535 0.395 0.825 ;
+                RECT 1.335 2.095 1.625 2.325 ;
         END
     END A
     PIN EN
@@ -88,11 +95,6 @@ MACRO gatelabs__tg_1
         LAYER li1 ;
             RECT 0.000 -0.085 1.840 0.085 ;
             RECT 0.000 2.635 1.840 2.805 ;
-        LAYER met1 ;
-            RECT 0.210 0.610 0.350 2.280 ;
-            RECT 0.210 2.140 1.310 2.280 ;
-            RECT 0.165 0.535 0.395 0.825 ;
-            RECT 1.095 2.095 1.385 2.325 ;
     END
 END gatelabs__tg_1
 END LIBRARY

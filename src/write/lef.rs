@@ -1,5 +1,6 @@
 //! LEF writer (lef21): the macro is derived from the drawn shapes. SIZE and SITE come
-//! from the template, signal pins from the li1 shapes of each pin net, supply pins from
+//! from the template, signal pins from the li1 shapes of each pin net (with the net's
+//! met1 straps), supply pins from
 //! the met1 rails, wells from the template, and everything else on li1/met1 becomes OBS.
 use crate::layout::{Layout, Rect};
 use crate::symbolic::PinDirection;
@@ -51,12 +52,18 @@ pub fn to_macro(layout: &Layout, directions: &[(String, PinDirection)]) -> LefMa
     let mut pins = Vec::new();
     for (name, dir) in directions {
         let rects: Vec<Rect> = layout.net_shapes(Layer::Li1, name).map(|s| s.rect).collect();
+        // The pin's own met1 straps belong to the pin: as OBS they would hide its li1.
+        let straps: Vec<Rect> = layout.net_shapes(Layer::Met1, name).map(|s| s.rect).collect();
         let direction = match dir {
             PinDirection::Input => LefPinDirection::Input,
             PinDirection::Output => LefPinDirection::Output { tristate: false },
             PinDirection::Inout => LefPinDirection::Inout,
         };
-        pins.push(pin(name, direction, LefPinUse::Signal, "li1", rects, false));
+        let mut p = pin(name, direction, LefPinUse::Signal, "li1", rects, false);
+        if !straps.is_empty() {
+            p.ports[0].layers.push(layer_geometries("met1", &straps));
+        }
+        pins.push(p);
     }
     let mut seen = Vec::new();
     for rail in rails {
@@ -83,7 +90,7 @@ pub fn to_macro(layout: &Layout, directions: &[(String, PinDirection)]) -> LefMa
             .iter()
             .filter(|s| s.layer == layer)
             .filter(|s| match s.net.as_deref() {
-                Some(n) if signal.contains(&n) && layer == Layer::Li1 => false,
+                Some(n) if signal.contains(&n) => false,
                 Some(n) if is_rail(n) && layer == Layer::Met1 => false,
                 _ => true,
             })
