@@ -37,6 +37,7 @@ pub fn build(sym: &Path, script: &Path) -> anyhow::Result<Built> {
     let script = routescript::read(script)?;
     let mut layout = layout::generate(&cell)?;
     let routes = script.route(&mut layout)?;
+    layout.fill_notches();
     let unreachable: Vec<&str> = layout.signal_pins().into_iter().filter(|p| layout.pin_access_point(p).is_none()).collect();
     if !unreachable.is_empty() {
         anyhow::bail!(

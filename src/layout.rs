@@ -273,6 +273,26 @@ fn gate_pad_row(shapes: &[Shape], licon: &Shape) -> bool {
     shapes.iter().any(|p| p.layer == Layer::Poly && p.rect.overlaps(&licon.rect))
 }
 
+fn contains(outer: &Rect, inner: &Rect) -> bool {
+    outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && outer.x1 >= inner.x1 && outer.y1 >= inner.y1
+}
+
+/// The rectangle closing a gap narrower than `space` between `a` and `b`, where their
+/// projections overlap on the other axis.
+fn notch_filler(a: &Rect, b: &Rect, space: i64) -> Option<Rect> {
+    let x_gap = (b.x0 - a.x1).max(a.x0 - b.x1);
+    let y_gap = (b.y0 - a.y1).max(a.y0 - b.y1);
+    let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+    let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+    if x_gap > 0 && x_gap < space && y1 > y0 {
+        Some(Rect::new(a.x1.min(b.x1), y0, a.x0.max(b.x0), y1))
+    } else if y_gap > 0 && y_gap < space && x1 > x0 {
+        Some(Rect::new(x0, a.y1.min(b.y1), x1, a.y0.max(b.y0)))
+    } else {
+        None
+    }
+}
+
 /// The row for gate contacts: a multiple of the li1 grid pitch nearest the middle of
 /// the legal window, or the middle itself (on the 5 nm grid) when no multiple fits.
 fn pad_row(lo: i64, hi: i64) -> i64 {
@@ -346,6 +366,35 @@ impl Layout {
         })
     }
 
+    /// Fill every gap narrower than the layer spacing between two shapes of one net that
+    /// face each other (a notch: Magic and the kit deck check spacing within a net too).
+    /// The filler stays inside the band where both shapes face each other, so it comes no
+    /// nearer to any other net than the two shapes already are.
+    pub fn fill_notches(&mut self) {
+        for (layer, space) in [(Layer::Li1, RULES.li_space), (Layer::Met1, RULES.met1_space)] {
+            loop {
+                let mut fillers = Vec::new();
+                let shapes: Vec<&Shape> = self.shapes.iter().filter(|s| s.layer == layer && s.net.is_some()).collect();
+                for (i, a) in shapes.iter().enumerate() {
+                    for b in &shapes[i + 1..] {
+                        if a.net != b.net {
+                            continue;
+                        }
+                        if let Some(fill) = notch_filler(&a.rect, &b.rect, space) {
+                            if !shapes.iter().any(|s| s.net == a.net && contains(&s.rect, &fill)) && !fillers.iter().any(|f: &Shape| f.rect == fill) {
+                                fillers.push(Shape { layer, rect: fill, net: a.net.clone() });
+                            }
+                        }
+                    }
+                }
+                if fillers.is_empty() {
+                    break;
+                }
+                self.shapes.extend(fillers);
+            }
+        }
+    }
+
     /// Shapes on `layer` belonging to `net`.
     pub fn net_shapes<'a>(&'a self, layer: Layer, net: &'a str) -> impl Iterator<Item = &'a Shape> + 'a {
         self.shapes.iter().filter(move |s| s.layer == layer && s.net.as_deref() == Some(net))
@@ -376,6 +425,20 @@ mod tests {
         assert_eq!(l.terminals["A"].len(), 2);
         assert_eq!(l.terminals["Y"].len(), 2);
         assert_eq!(l.terminals["EN"].len(), 1);
+    }
+
+    #[test]
+    fn a_same_net_notch_is_filled_and_other_nets_are_left_alone() {
+        let mut l = tg();
+        let n = l.shapes.len();
+        let a = Some("A".to_string());
+        l.shapes.push(Shape { layer: Layer::Li1, rect: Rect::new(1155, 2135, 1325, 2465), net: a.clone() });
+        l.shapes.push(Shape { layer: Layer::Li1, rect: Rect::new(1395, 2125, 1565, 2465), net: a.clone() });
+        l.shapes.push(Shape { layer: Layer::Li1, rect: Rect::new(1635, 2125, 1705, 2465), net: Some("Q".into()) });
+        l.fill_notches();
+        let added: Vec<_> = l.shapes[n + 3..].iter().map(|s| s.rect).collect();
+        assert!(added.contains(&Rect::new(1325, 2135, 1395, 2465)), "{added:?}");
+        assert!(added.iter().all(|r| r.x1 <= 1565), "{added:?}");
     }
 
     #[test]

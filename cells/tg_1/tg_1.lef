@@ -20,6 +20,8 @@ MACRO gatelabs__tg_1
                 RECT 1.155 2.295 1.565 2.465 ;
                 RECT 0.195 0.595 0.365 0.765 ;
                 RECT 1.395 2.125 1.565 2.295 ;
+                RECT 1.325 2.135 1.395 2.465 ;
+                RECT 1.325 2.135 1.395 2.295 ;
             LAYER met1 ;
                 RECT 0.210 0.610 0.350 0.920 ;
                 RECT 0.210 0.780 1.550 0.920 ;

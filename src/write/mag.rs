@@ -8,7 +8,11 @@ use std::time::Duration;
 pub fn from_gds(gds: &Path, top: &str, dir: &Path) -> anyhow::Result<()> {
     std::fs::create_dir_all(dir)?;
     let gds = std::fs::canonicalize(gds)?;
-    let script = dir.join(format!("{top}.to_mag.tcl"));
+    // A private work folder: several builds of one cell may run at once (tests, helpers).
+    let unique = format!("{}-{}", std::process::id(), std::time::SystemTime::now().duration_since(std::time::UNIX_EPOCH)?.as_nanos());
+    let work = dir.join(format!(".to_mag-{unique}"));
+    std::fs::create_dir_all(&work)?;
+    let script = work.join("to_mag.tcl");
     std::fs::write(
         &script,
         format!(
@@ -20,14 +24,15 @@ pub fn from_gds(gds: &Path, top: &str, dir: &Path) -> anyhow::Result<()> {
     let run = tool::run(
         "magic",
         &["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), script.file_name().unwrap().to_str().unwrap()],
-        dir,
+        &work,
         Duration::from_secs(60),
     )?;
-    let partial = dir.join(format!("{top}.mag.partial.mag"));
+    let partial = work.join(format!("{top}.mag.partial.mag"));
     if run.timed_out || !run.stdout.contains("GATELABS_SAVED") || !partial.exists() {
+        let _ = std::fs::remove_dir_all(&work);
         anyhow::bail!("magic could not convert {} to .mag:\n{}", gds.display(), run.text());
     }
     std::fs::rename(&partial, dir.join(format!("{top}.mag")))?;
-    std::fs::remove_file(&script)?;
+    std::fs::remove_dir_all(&work)?;
     Ok(())
 }
