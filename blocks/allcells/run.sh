@@ -3,8 +3,6 @@
 # of the merged GDS (Magic DRC, KLayout kit deck, Magic extraction + netgen LVS, OpenSTA).
 #   blocks/allcells/run.sh                 our cells (cells.txt)
 #   blocks/allcells/run.sh damaged         our cells, one LEF pin moved off its shape: must be rejected
-#   blocks/allcells/run.sh standin         kit cells renamed gatelabs__* stand in for ours
-#   blocks/allcells/run.sh standin-damaged stand-ins + damaged LEF: must be rejected
 # Extra arguments go to flow.py (e.g. --damage tg_1:Y, --nproc 4). Last line: RESULT: PASS|FAIL; exit 0 on PASS.
 set -euo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
@@ -12,9 +10,6 @@ repo="$(cd "$here/../.." && pwd)"
 py="$repo/.venv/bin/python"
 [ -x "$py" ] || py=python3
 mode="${1:-real}"; shift || true
-standin() {
-  "$py" "$here/standin/make_standin.py" --cells "$here/standin/cells.txt" --root "$repo/build/blocks/standin"
-}
 case "$mode" in
   real)
     exec "$py" "$here/flow.py" --cells "$here/cells.txt" --root "$repo" --tag real \
@@ -23,13 +18,5 @@ case "$mode" in
     first="$(grep -v '^\s*#' "$here/cells.txt" | awk 'NF{print $1; exit}')"
     exec "$py" "$here/flow.py" --cells "$here/cells.txt" --root "$repo" --tag real-damaged \
       --damage "$first" "$@" ;;
-  standin)
-    standin
-    exec "$py" "$here/flow.py" --cells "$here/standin/cells.txt" --root "$repo/build/blocks/standin" \
-      --tag standin --timing-report "$here/standin/timing.rpt" "$@" ;;
-  standin-damaged)
-    standin
-    exec "$py" "$here/flow.py" --cells "$here/standin/cells.txt" --root "$repo/build/blocks/standin" \
-      --tag standin-damaged --damage inv_1 "$@" ;;
-  *) echo "usage: $0 [real|damaged|standin|standin-damaged] [flow.py args]" >&2; exit 2 ;;
+  *) echo "usage: $0 [real|damaged] [flow.py args]" >&2; exit 2 ;;
 esac
