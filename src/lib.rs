@@ -10,6 +10,7 @@
 //! - [`signoff`]: DRC, extraction, LVS and XOR runners that parse tool output.
 //! - [`charz`]: ngspice characterization and Liberty writing.
 //! - [`grade`]: the lab grader.
+//! - [`views`]: a cell's timing views (Liberty per corner, Verilog checks) and datasheet.
 pub mod charz;
 pub mod tech;
 pub mod tool;
@@ -21,3 +22,4 @@ pub mod build;
 pub mod routescript;
 pub mod signoff;
 pub mod grade;
+pub mod views;

@@ -31,6 +31,10 @@ enum Command {
     },
     /// Grade a lab submission (or a folder of them): build, template, DRC, extraction, LVS, simulation.
     Grade(gatelabs::grade::GradeArgs),
+    /// Build, extract (with parasitic C) and characterize cells with ngspice; one Liberty file per corner.
+    Characterize(gatelabs::views::library::CharacterizeArgs),
+    /// Write cells/<cell>/<cell>.md and .png from the characterized libraries.
+    Datasheet(gatelabs::views::datasheet::DatasheetArgs),
 }
 
 fn main() -> ExitCode {
@@ -46,6 +50,8 @@ fn main() -> ExitCode {
         }),
         Command::Signoff { cells, built, out } => signoff(&cells, &built, &out),
         Command::Grade(args) => gatelabs::grade::run(&args),
+        Command::Characterize(args) => gatelabs::views::library::run_command(&args),
+        Command::Datasheet(args) => gatelabs::views::datasheet::run_command(&args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -146,7 +146,7 @@ impl RouteScript {
             layout.shapes.push(Shape { layer: *layer, rect: *rect, net: Some(net.clone()) });
         }
         let mut names: Vec<String> = self.order.iter().filter(|n| layout.terminals.contains_key(*n)).cloned().collect();
-        for unknown in self.order.iter().filter(|n| !layout.terminals.contains_key(*n)) {
+        if let Some(unknown) = self.order.iter().find(|n| !layout.terminals.contains_key(*n)) {
             anyhow::bail!("router script orders net `{unknown}`, which the cell does not have");
         }
         // Without a default router only the nets the script names are wired: a student

@@ -11,6 +11,8 @@ use std::path::{Path, PathBuf};
 
 /// Largest file the grader accepts.
 pub const MAX_FILE_BYTES: u64 = 20 * 1024 * 1024;
+/// Largest symbolic source or router script: a real one is a few hundred bytes.
+pub const MAX_SOURCE_BYTES: u64 = 64 * 1024;
 
 const SOURCE_EXTENSIONS: [&str; 3] = ["sym", "mag", "gds"];
 
@@ -54,9 +56,11 @@ impl Submission {
     }
 }
 
-/// True when `dir` is a folder of submissions rather than one submission.
+/// True when `dir` is a folder of submissions rather than one submission: it holds
+/// neither the lab's named source nor a single source file without subfolders.
 pub fn is_batch(dir: &Path, lab: &str, cell: &str) -> bool {
-    dir.is_dir() && preferred_file(dir, lab, cell).is_none() && source_files(dir).len() != 1
+    let lone_source = source_files(dir).len() == 1 && !visible_entries(dir).iter().any(|p| p.is_dir());
+    dir.is_dir() && preferred_file(dir, lab, cell).is_none() && !lone_source
 }
 
 /// The submissions of a batch folder: each subfolder and each source file, sorted by name.
@@ -115,12 +119,24 @@ fn folder_source(dir: &Path, lab: &str, cell: &str) -> Result<Source, String> {
     }
 }
 
+/// `21.0 MB`, `20 MB`, `64 kB`.
+fn bytes(n: u64) -> String {
+    match n {
+        n if n % (1024 * 1024) == 0 => format!("{} MB", n / (1024 * 1024)),
+        n if n >= 1024 * 1024 => format!("{:.1} MB", n as f64 / (1024.0 * 1024.0)),
+        n if n % 1024 == 0 => format!("{} kB", n / 1024),
+        n => format!("{:.1} kB", n as f64 / 1024.0),
+    }
+}
+
 fn file_source(path: &Path) -> Result<Source, String> {
-    checked_file(path)?;
-    match extension(path).as_str() {
+    let kind = extension(path);
+    let cap = if kind == "sym" { MAX_SOURCE_BYTES } else { MAX_FILE_BYTES };
+    checked_file(path, cap)?;
+    match kind.as_str() {
         "sym" => {
             let route = path.with_extension("route");
-            checked_file(&route).map_err(|e| format!("{e} (a .sym needs its router script beside it)"))?;
+            checked_file(&route, MAX_SOURCE_BYTES).map_err(|e| format!("{e} (a .sym needs its router script beside it)"))?;
             Ok(Source::Symbolic { sym: path.to_path_buf(), route })
         }
         "mag" => Ok(Source::Mag(path.to_path_buf())),
@@ -129,19 +145,37 @@ fn file_source(path: &Path) -> Result<Source, String> {
     }
 }
 
-/// The file exists, is not empty and is at most [`MAX_FILE_BYTES`].
-fn checked_file(path: &Path) -> Result<(), String> {
+/// The file exists, is not empty and is at most `cap` bytes.
+fn checked_file(path: &Path, cap: u64) -> Result<(), String> {
     let size = std::fs::metadata(path).map_err(|e| format!("{}: {e}", path.display()))?.len();
     if size == 0 {
         return Err(format!("{} is empty", path.display()));
     }
-    if size > MAX_FILE_BYTES {
-        return Err(format!(
-            "{} is {:.1} MB, over the {} MB limit",
-            path.display(),
-            size as f64 / 1e6,
-            MAX_FILE_BYTES / (1024 * 1024)
-        ));
+    if size > cap {
+        return Err(format!("{} is {}, over the {} limit", path.display(), bytes(size), bytes(cap)));
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_folder_is_one_submission_only_when_it_holds_one_source() {
+        let dir = tempfile::tempdir().unwrap();
+        let touch = |p: &str| {
+            let path = dir.path().join(p);
+            std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+            std::fs::write(path, "x").unwrap();
+        };
+        touch("alice/gatelabs__tg_1.gds");
+        assert!(is_batch(dir.path(), "tg_1", "gatelabs__tg_1"));
+        assert!(!is_batch(&dir.path().join("alice"), "tg_1", "gatelabs__tg_1"));
+        touch("carol.gds");
+        assert!(is_batch(dir.path(), "tg_1", "gatelabs__tg_1"), "a lone file beside a subfolder is one entry");
+        assert_eq!(batch_entries(dir.path()).len(), 2);
+        touch("tg_1.sym");
+        assert!(!is_batch(dir.path(), "tg_1", "gatelabs__tg_1"), "the lab's named source makes it one submission");
+    }
 }

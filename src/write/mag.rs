@@ -1,5 +1,7 @@
 //! Magic .mag view: Magic reads the GDS we wrote and saves the cell, so the .mag holds
-//! Magic's own device, contact and port types exactly as Magic would draw them.
+//! Magic's own device, contact and port types exactly as Magic would draw them. Mask
+//! hints keep our full-width implant bands, which Magic would otherwise redraw tight
+//! around each diffusion (and then fail the kit deck beside kit cells).
 use crate::tool;
 use std::path::Path;
 use std::time::Duration;
@@ -16,7 +18,7 @@ pub fn from_gds(gds: &Path, top: &str, dir: &Path) -> anyhow::Result<()> {
     std::fs::write(
         &script,
         format!(
-            "gds readonly false\ngds rescale false\ngds read {gds}\nload {top}\nsave {top}.mag.partial\nputs \"GATELABS_SAVED\"\nquit -noprompt\n",
+            "gds readonly false\ngds rescale false\ngds maskhints yes\ngds read {gds}\nload {top}\nsave {top}.mag.partial\nputs \"GATELABS_SAVED\"\nquit -noprompt\n",
             gds = gds.display()
         ),
     )?;

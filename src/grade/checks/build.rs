@@ -21,7 +21,7 @@ impl Check for Build {
             Err(problem) => return Outcome::fail(problem.clone()),
         };
         let made = match &source {
-            Source::Symbolic { sym, route } => from_symbolic(sym, route, &ctx.work_dir),
+            Source::Symbolic { sym, route } => from_symbolic(sym, route, &ctx.work_dir, ctx.limit),
             Source::Mag(mag) => mag_to_gds(mag, &ctx.work_dir, ctx.limit),
             Source::Gds(gds) => std::path::absolute(gds).map_err(|e| format!("{}: {e}", gds.display())),
         };
@@ -40,6 +40,11 @@ impl Check for Build {
             let found = if tops.is_empty() { "no cell at all".to_string() } else { tops.join(", ") };
             return Outcome::fail(format!("top cell is {found}; the lab expects `{cell}`"));
         }
+        match file.flatten(cell) {
+            Ok(flat) if flat.boxes.is_empty() => return Outcome::fail(format!("cell `{cell}` draws nothing")),
+            Ok(_) => {}
+            Err(e) => return Outcome::fail(format!("{e:#}")),
+        }
         ctx.layout = Some(BuiltLayout { gds: gds.clone(), top: cell.clone() });
         let how = match source {
             Source::Symbolic { .. } => "built from",
@@ -50,9 +55,18 @@ impl Check for Build {
     }
 }
 
-/// Builds the symbolic source and writes `<work>/<cell>.gds`.
-fn from_symbolic(sym: &Path, route: &Path, work: &Path) -> Result<PathBuf, String> {
-    let built = build::build(sym, route).map_err(|e| format!("{e:#}"))?;
+/// Builds the symbolic source and writes `<work>/<cell>.gds`. The builder runs on its own
+/// thread so a source that makes the router take too long is reported, not waited for.
+fn from_symbolic(sym: &Path, route: &Path, work: &Path, limit: Duration) -> Result<PathBuf, String> {
+    let (sender, receiver) = std::sync::mpsc::channel();
+    let (sym_owned, route_owned) = (sym.to_path_buf(), route.to_path_buf());
+    std::thread::spawn(move || {
+        let _ = sender.send(build::build(&sym_owned, &route_owned).map_err(|e| format!("{e:#}")));
+    });
+    let built = match receiver.recv_timeout(limit) {
+        Ok(result) => result?,
+        Err(_) => return Err(format!("building {} did not finish within {:.0} s", sym.display(), limit.as_secs_f64())),
+    };
     let gds = work.join(format!("{}.gds", built.layout.name));
     let bytes = write::gds::to_bytes(&built.layout).map_err(|e| format!("writing GDS: {e:#}"))?;
     write::write_atomic(&gds, &bytes).map_err(|e| format!("writing {}: {e:#}", gds.display()))?;
@@ -73,9 +87,6 @@ fn mag_to_gds(mag: &Path, work: &Path, limit: Duration) -> Result<PathBuf, Strin
     let text = format!(
         "addpath {{{folder}}}\n\
          load {{{stem}}}\n\
-         select top cell\n\
-         set b [box values]\n\
-         if {{[lindex $b 0] == [lindex $b 2] || [lindex $b 1] == [lindex $b 3]}} {{ puts \"GRADE|empty\" }}\n\
          gds write {{{gds}}}\n\
          puts \"GRADE|written\"\n\
          quit -noprompt\n",
@@ -91,8 +102,8 @@ fn mag_to_gds(mag: &Path, work: &Path, limit: Duration) -> Result<PathBuf, Strin
     if run.timed_out {
         return Err(format!("Magic did not finish reading {} within {:.0} s", mag.display(), limit.as_secs_f64()));
     }
-    if log.contains("GRADE|empty") {
-        return Err(format!("Magic read no geometry from {} (not a .mag file, or an empty cell)", mag.display()));
+    if let Some(problem) = log.lines().find(|l| l.contains("format error") || l.starts_with("First line in file must be")) {
+        return Err(format!("Magic could not read {}: {}", mag.display(), problem.trim()));
     }
     if !log.contains("GRADE|written") || !gds.is_file() {
         let tail: Vec<&str> = log.lines().rev().take(8).collect::<Vec<_>>().into_iter().rev().collect();

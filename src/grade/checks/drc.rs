@@ -36,10 +36,16 @@ impl Check for Drc {
         let mut details = Vec::new();
         let mut pictures = Vec::new();
         let mut problems = Vec::new();
-        for (context, placed) in [("tap wrap", &placements.tap), ("abutment array", &placements.array)] {
-            let slug = context.replace(' ', "_");
-            let dir = ctx.work_dir.join(self.name()).join(&slug);
-            match self.deck(placed, &dir, ctx.limit) {
+        let contexts = [("tap wrap", &placements.tap), ("abutment array", &placements.array)];
+        let slug = |context: &str| context.replace(' ', "_");
+        let check = |(context, placed): (&str, &Placement)| {
+            self.deck(placed, &ctx.work_dir.join(self.name()).join(slug(context)), ctx.limit)
+        };
+        // Both contexts at once: they are independent tool runs.
+        let reports = rayon::join(|| check(contexts[0]), || check(contexts[1]));
+        for ((context, placed), result) in contexts.into_iter().zip([reports.0, reports.1]) {
+            let slug = slug(context);
+            match result {
                 Ok(report) if report.is_clean() => {}
                 Ok(report) => {
                     problems.push(format!("{} in the {context} ({})", report.total, rule_list(&report)));

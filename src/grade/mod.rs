@@ -1,0 +1,189 @@
+//! The lab grader: `gatelabs grade --lab <lab> <submission | DIR/>`.
+//!
+//! A [`lab::Lab`] says what the cell must be; a [`submission::Submission`] is what a
+//! student handed in; the [`checks`] (build, template, DRC with Magic and KLayout,
+//! extraction, LVS, simulation) each give a score from 0 to 1 with a reason; [`report`]
+//! shows them as a table, JSON or a CSV gradebook. Expected outputs come from the lab's
+//! Verilog model ([`expect`]), simulated levels from ngspice ([`sim`]). A folder of
+//! submissions is graded in parallel. Scratch files go to `<out>/<lab>/<submission>/`.
+pub mod checks;
+pub mod expect;
+pub mod flat_gds;
+pub mod lab;
+pub mod report;
+pub mod sim;
+pub mod submission;
+
+use anyhow::{bail, Result};
+use checks::{CheckResult, Context};
+use expect::ExpectedVector;
+use indicatif::{ProgressBar, ProgressStyle};
+use lab::Lab;
+use rayon::prelude::*;
+use serde::Serialize;
+use std::path::{Path, PathBuf};
+use std::time::{Duration, Instant};
+use submission::Submission;
+
+/// Default time limit of every external tool run.
+pub const TOOL_LIMIT: Duration = Duration::from_secs(120);
+
+/// Command-line arguments of `gatelabs grade`.
+#[derive(Debug, clap::Args)]
+pub struct GradeArgs {
+    /// Lab name: a folder under the labs folder (e.g. tg_1)
+    #[arg(long)]
+    pub lab: String,
+    /// A submission (.sym with .route, .mag, .gds, or a folder holding one), or a folder of submissions
+    pub submission: PathBuf,
+    /// Print JSON instead of the table
+    #[arg(long)]
+    pub json: bool,
+    /// Gradebook path when grading a folder [default: <DIR>/../gradebook.csv]
+    #[arg(long)]
+    pub csv: Option<PathBuf>,
+    /// Scratch and report folder
+    #[arg(long, default_value = "build/grade")]
+    pub out: PathBuf,
+    /// Folder of lab definitions [default: the project's labs/]
+    #[arg(long)]
+    pub labs: Option<PathBuf>,
+    /// Time limit of each external tool run, seconds
+    #[arg(long, default_value_t = TOOL_LIMIT.as_secs())]
+    pub tool_limit: u64,
+}
+
+/// All checks of one submission.
+#[derive(Debug, Clone, Serialize)]
+pub struct Grade {
+    pub lab: String,
+    pub submission: String,
+    pub path: PathBuf,
+    pub checks: Vec<CheckResult>,
+    pub seconds: f64,
+}
+
+impl Grade {
+    /// Sum of the check scores.
+    pub fn total(&self) -> f64 {
+        self.checks.iter().map(|c| c.outcome.score).sum()
+    }
+    pub fn passed(&self) -> bool {
+        self.checks.iter().all(|c| c.passed)
+    }
+    pub fn check(&self, name: &str) -> Option<&CheckResult> {
+        self.checks.iter().find(|c| c.check == name)
+    }
+}
+
+/// A lab ready to grade: its definition and the model's expected outputs.
+pub struct Grader {
+    pub lab: Lab,
+    pub expected: Vec<ExpectedVector>,
+    /// Scratch files go to `<out_dir>/<lab>/<submission>/`.
+    pub out_dir: PathBuf,
+    pub limit: Duration,
+}
+
+impl Grader {
+    /// Loads lab `name` from `labs_dir` and runs its Verilog model once.
+    pub fn new(labs_dir: &Path, name: &str, out_dir: &Path, limit: Duration) -> Result<Grader> {
+        let lab = Lab::load(labs_dir, name)?;
+        let expected = expect::expected_outputs(&lab, &out_dir.join(name).join(".model"))?;
+        Ok(Grader { lab, expected, out_dir: out_dir.to_path_buf(), limit })
+    }
+
+    /// Every check of the submission at `path`; also writes `report.txt` and
+    /// `report.json` into its scratch folder.
+    pub fn grade(&self, path: &Path) -> Grade {
+        let start = Instant::now();
+        let submission = Submission::resolve(path, &self.lab.name, &self.lab.cell);
+        let work_dir = self.out_dir.join(&self.lab.name).join(&submission.name);
+        let _ = std::fs::remove_dir_all(&work_dir);
+        let _ = std::fs::create_dir_all(&work_dir);
+        let mut ctx = Context::new(&self.lab, &self.expected, &submission, work_dir.clone(), self.limit);
+        let checks = checks::run_all(&mut ctx);
+        let grade = Grade {
+            lab: self.lab.name.clone(),
+            submission: submission.name.clone(),
+            path: path.to_path_buf(),
+            checks,
+            seconds: start.elapsed().as_secs_f64(),
+        };
+        let _ = std::fs::write(work_dir.join("report.txt"), report::table(&grade));
+        if let Ok(json) = report::json(&grade) {
+            let _ = std::fs::write(work_dir.join("report.json"), json);
+        }
+        grade
+    }
+
+    /// Grades `paths` in parallel, showing a progress bar and one line per finished
+    /// submission; the result keeps the order of `paths`.
+    pub fn grade_all(&self, paths: &[PathBuf]) -> Vec<Grade> {
+        let bar = ProgressBar::new(paths.len() as u64);
+        bar.set_style(
+            ProgressStyle::with_template("{elapsed_precise} [{bar:30}] {pos}/{len} submissions {msg}")
+                .expect("valid progress template")
+                .progress_chars("=> "),
+        );
+        let grades = paths
+            .par_iter()
+            .map(|path| {
+                let grade = self.grade(path);
+                bar.suspend(|| eprintln!("{}", report::summary_line(&grade)));
+                bar.inc(1);
+                grade
+            })
+            .collect();
+        bar.finish_and_clear();
+        grades
+    }
+}
+
+/// `gatelabs grade`: grades one submission or a folder of them; fails unless every check
+/// of every submission passes.
+pub fn run(args: &GradeArgs) -> Result<()> {
+    let labs_dir = args.labs.clone().unwrap_or_else(lab::default_labs_dir);
+    let grader = Grader::new(&labs_dir, &args.lab, &args.out, Duration::from_secs(args.tool_limit))?;
+    let path = &args.submission;
+    if !path.exists() {
+        bail!("{} does not exist", path.display());
+    }
+    let grades = if submission::is_batch(path, &grader.lab.name, &grader.lab.cell) {
+        let entries = submission::batch_entries(path);
+        if entries.is_empty() {
+            bail!("{} holds no submissions (subfolders, .sym, .mag or .gds files)", path.display());
+        }
+        let grades = grader.grade_all(&entries);
+        let csv = args.csv.clone().unwrap_or_else(|| gradebook_beside(path));
+        report::write_gradebook(&csv, &grades)?;
+        if args.json {
+            println!("{}", report::json(&grades)?);
+        } else {
+            for grade in &grades {
+                println!("{}", report::table(grade));
+            }
+        }
+        eprintln!("gradebook: {}", csv.display());
+        grades
+    } else {
+        let grade = grader.grade(path);
+        if args.json {
+            println!("{}", report::json(&grade)?);
+        } else {
+            print!("{}", report::table(&grade));
+        }
+        vec![grade]
+    };
+    let failing = grades.iter().filter(|g| !g.passed()).count();
+    if failing > 0 {
+        bail!("{failing} of {} submissions fail at least one check", grades.len());
+    }
+    Ok(())
+}
+
+/// `<DIR>/../gradebook.csv`.
+fn gradebook_beside(dir: &Path) -> PathBuf {
+    let dir = std::path::absolute(dir).unwrap_or_else(|_| dir.to_path_buf());
+    dir.parent().unwrap_or(&dir).join("gradebook.csv")
+}

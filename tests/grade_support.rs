@@ -1,0 +1,160 @@
+//! Shared helpers of the grader tests: the case manifests in `tests/cases/<lab>/cases.toml`,
+//! staging each case as a submission folder named after it, and scratch folders.
+#![allow(dead_code)]
+use gatelabs::build::CellSources;
+use gatelabs::grade::{lab, Grader, TOOL_LIMIT};
+use gatelabs::signoff::{edit_gds, Edit, Rect};
+use gatelabs::tech::GdsLayer;
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// A fresh scratch folder `build/grade-tests/<name>`.
+pub fn scratch(name: &str) -> PathBuf {
+    let dir = root().join("build/grade-tests").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+pub fn grader(lab: &str, out: &Path) -> Grader {
+    Grader::new(&lab::default_labs_dir(), lab, out, TOOL_LIMIT).expect("lab loads and its model runs")
+}
+
+#[derive(Debug, Deserialize)]
+pub struct Manifest {
+    pub case: Vec<Case>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Case {
+    pub name: String,
+    pub submission: Option<PathBuf>,
+    pub made: Option<String>,
+    pub file: Option<String>,
+    #[serde(default = "yes")]
+    pub mask_hints: bool,
+    #[serde(default)]
+    pub edits: Vec<EditSpec>,
+    #[serde(default)]
+    pub fails: Vec<String>,
+    #[serde(default)]
+    pub passes: Vec<String>,
+    pub reason: Option<ReasonSpec>,
+}
+
+fn yes() -> bool {
+    true
+}
+
+#[derive(Debug, Deserialize)]
+pub struct EditSpec {
+    pub op: String,
+    pub layer: [i16; 2],
+    #[serde(rename = "box")]
+    pub rect: [f64; 4],
+}
+
+#[derive(Debug, Deserialize)]
+pub struct ReasonSpec {
+    pub check: String,
+    pub contains: String,
+}
+
+/// Labs with a case folder.
+pub fn case_labs() -> Vec<String> {
+    let mut labs: Vec<String> = std::fs::read_dir(root().join("tests/cases"))
+        .unwrap()
+        .flatten()
+        .filter(|e| e.path().join("cases.toml").is_file())
+        .map(|e| e.file_name().to_string_lossy().into_owned())
+        .collect();
+    labs.sort();
+    labs
+}
+
+pub fn cases(lab: &str) -> Vec<Case> {
+    let path = root().join("tests/cases").join(lab).join("cases.toml");
+    let manifest: Manifest = toml::from_str(&std::fs::read_to_string(&path).unwrap())
+        .unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    manifest.case
+}
+
+/// The reference cells/<lab> built into `<dir>/reference/gatelabs__<lab>.gds`.
+pub fn reference_gds(lab: &str, dir: &Path) -> PathBuf {
+    let built = CellSources::new(&root().join("cells").join(lab)).build().expect("reference builds");
+    let gds = dir.join("reference").join(format!("{}.gds", built.layout.name));
+    gatelabs::write::write_atomic(&gds, &gatelabs::write::gds::to_bytes(&built.layout).unwrap()).unwrap();
+    gds
+}
+
+/// Writes case `case` of `lab` as the submission folder `<dir>/<case name>` and returns it.
+pub fn stage(lab: &str, case: &Case, reference: &Path, dir: &Path) -> PathBuf {
+    let target = dir.join(&case.name);
+    std::fs::create_dir_all(&target).unwrap();
+    let cell = format!("gatelabs__{lab}");
+    match (&case.submission, case.made.as_deref()) {
+        (Some(from), None) => copy_files(&root().join("tests/cases").join(lab).join(from), &target),
+        (None, Some("edit")) => {
+            let edits: Vec<Edit> = case.edits.iter().map(edit).collect();
+            let count = edit_gds(reference, &cell, &edits, &target.join(format!("{cell}.gds")), TOOL_LIMIT).unwrap();
+            let removals = case.edits.iter().filter(|e| e.op == "remove").count();
+            assert!(removals == 0 || count.removed > 0, "case {}: the remove edits hit no shape", case.name);
+        }
+        (None, Some("mag")) => {
+            let file = case.file.as_deref().expect("a made .mag case names its `file`");
+            save_as_mag(reference, &cell, case.mask_hints, &target.join(file));
+        }
+        _ => panic!("case {}: give either `submission` or `made = \"edit\" | \"mag\"`", case.name),
+    }
+    target
+}
+
+/// Has Magic read `gds` and save cell `cell` as `mag` (the cell takes the file's name).
+/// With mask hints, the drawn implant and threshold layers survive as Magic keeps them
+/// for `gds write`; without, Magic regenerates them around each diffusion, as it does
+/// for a cell drawn in Magic.
+fn save_as_mag(gds: &Path, cell: &str, mask_hints: bool, mag: &Path) {
+    let dir = mag.parent().unwrap();
+    let stem = mag.file_stem().unwrap().to_string_lossy();
+    let script = dir.join(format!("{stem}.save.tcl"));
+    let hints = if mask_hints { "yes" } else { "no" };
+    std::fs::write(
+        &script,
+        format!(
+            "gds readonly false\ngds rescale false\ngds maskhints {hints}\ngds read {{{}}}\nload {cell}\nsave {{{}}}\nquit -noprompt\n",
+            gds.display(),
+            dir.join(&*stem).display()
+        ),
+    )
+    .unwrap();
+    let rc = gatelabs::tool::magicrc();
+    let args = ["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), script.to_str().unwrap()];
+    let run = gatelabs::tool::run("magic", &args, dir, TOOL_LIMIT).unwrap();
+    std::fs::remove_file(&script).unwrap();
+    assert!(mag.is_file(), "magic wrote no {}:\n{}", mag.display(), run.text());
+}
+
+fn edit(spec: &EditSpec) -> Edit {
+    let layer = GdsLayer { layer: spec.layer[0], datatype: spec.layer[1] };
+    let [x1, y1, x2, y2] = spec.rect;
+    let rect = Rect::new(x1, y1, x2, y2);
+    match spec.op.as_str() {
+        "add" => Edit::Add { layer, rect },
+        "remove" => Edit::Remove { layer, rect },
+        other => panic!("edit op must be add or remove, found {other}"),
+    }
+}
+
+/// Copies the plain files of `from` (not subfolders) into `to`.
+pub fn copy_files(from: &Path, to: &Path) {
+    for entry in std::fs::read_dir(from).unwrap_or_else(|e| panic!("{}: {e}", from.display())).flatten() {
+        if entry.path().is_file() {
+            std::fs::copy(entry.path(), to.join(entry.file_name())).unwrap();
+        }
+    }
+}
