@@ -20,14 +20,50 @@ pub fn write_library(
     corner: &Corner,
     cells: &[CellCharacterization],
 ) -> Result<PathBuf> {
+    write_library_with(dir, corner, cells, &[])
+}
+
+/// [`write_library`] with some output pins written from `overrides` instead of their spec.
+pub fn write_library_with(
+    dir: &Path,
+    corner: &Corner,
+    cells: &[CellCharacterization],
+    overrides: &[PinOverride],
+) -> Result<PathBuf> {
     std::fs::create_dir_all(dir)?;
     let path = dir.join(corner.library_file_name());
-    std::fs::write(&path, library_text(corner, cells)?)?;
+    std::fs::write(&path, library_text_with(corner, cells, overrides)?)?;
     Ok(path)
 }
 
-fn number(v: f64) -> String {
-    format!("{v:.10}")
+/// An output pin written with a stated function (and three-state condition) instead of the
+/// one in its [`super::OutputSpec`]: for cells without plain logic (a transmission gate),
+/// which are characterized without timing arcs. `comment` goes into the pin group.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinOverride {
+    pub cell: String,
+    pub pin: String,
+    pub function: String,
+    pub three_state: Option<String>,
+    pub comment: String,
+}
+
+/// Significant digits of every number the writer prints.
+pub const SIGNIFICANT_DIGITS: i32 = 5;
+
+/// `v` in fixed-point notation with [`SIGNIFICANT_DIGITS`] significant digits (so that a
+/// regenerated library compares equal as text); zero (and anything that rounds to it) as `0.0`.
+pub fn number(v: f64) -> String {
+    if v == 0.0 || !v.is_finite() {
+        return if v.is_finite() { "0.0".into() } else { format!("{v}") };
+    }
+    let decimals = (SIGNIFICANT_DIGITS - 1 - v.abs().log10().floor() as i32).clamp(1, 15) as usize;
+    let text = format!("{v:.decimals$}");
+    if text.trim_start_matches('-').chars().all(|c| c == '0' || c == '.') {
+        "0.0".into()
+    } else {
+        text
+    }
 }
 
 fn list(values: &[f64]) -> String {
@@ -40,6 +76,15 @@ fn list(values: &[f64]) -> String {
 
 /// The Liberty text of one library holding `cells`, all characterized at `corner`.
 pub fn library_text(corner: &Corner, cells: &[CellCharacterization]) -> Result<String> {
+    library_text_with(corner, cells, &[])
+}
+
+/// [`library_text`] with `overrides` applied to the output pins they name.
+pub fn library_text_with(
+    corner: &Corner,
+    cells: &[CellCharacterization],
+    overrides: &[PinOverride],
+) -> Result<String> {
     let vdd = corner.supply_volts;
     let mut t = String::new();
     writeln!(
@@ -161,7 +206,7 @@ pub fn library_text(corner: &Corner, cells: &[CellCharacterization]) -> Result<S
                 corner.name()
             );
         }
-        write_cell(&mut t, cell)?;
+        write_cell(&mut t, cell, overrides)?;
     }
     writeln!(t, "}}")?;
     Ok(t)
@@ -194,7 +239,7 @@ fn write_table(t: &mut String, group: &str, template: &str, table: &Table) -> Re
     Ok(())
 }
 
-fn write_cell(t: &mut String, c: &CellCharacterization) -> Result<()> {
+fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride]) -> Result<()> {
     let spec = &c.cell;
     let s = &spec.supplies;
     writeln!(t, "    cell (\"{}\") {{", spec.name)?;
@@ -250,11 +295,31 @@ fn write_cell(t: &mut String, c: &CellCharacterization) -> Result<()> {
             "        pin (\"{}\") {{\n            direction : \"output\";",
             out.name
         )?;
-        writeln!(
-            t,
-            "            function : \"{}\";",
-            Expr::parse(&out.function)?.to_liberty()
-        )?;
+        match overrides
+            .iter()
+            .find(|o| o.cell == spec.name && o.pin == out.name)
+        {
+            Some(o) => {
+                writeln!(t, "            /* {} */", o.comment)?;
+                writeln!(
+                    t,
+                    "            function : \"{}\";",
+                    Expr::parse(&o.function)?.to_liberty()
+                )?;
+                if let Some(ts) = &o.three_state {
+                    writeln!(
+                        t,
+                        "            three_state : \"{}\";",
+                        Expr::parse(ts)?.to_liberty()
+                    )?;
+                }
+            }
+            None => writeln!(
+                t,
+                "            function : \"{}\";",
+                Expr::parse(&out.function)?.to_liberty()
+            )?,
+        }
         writeln!(
             t,
             "            max_capacitance : {};",

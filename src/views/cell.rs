@@ -1,0 +1,297 @@
+//! One cell from sources to a characterization spec: pins from the `.sym`, functions from
+//! the `.v`, views built into `<build>/cells/<cell>/`, the parasitic (C) netlist extracted
+//! into `<build>/views/<cell>/extract/`.
+use super::cell_name;
+use super::function::{self, CellLogic};
+use crate::build::CellSources;
+use crate::charz::liberty::PinOverride;
+use crate::charz::netlist::Subckt;
+use crate::charz::{CellSpec, OutputSpec, SupplyPins};
+use crate::symbolic::{self, PinDirection};
+use anyhow::{bail, Context, Result};
+use std::path::{Path, PathBuf};
+use std::time::Duration;
+
+/// Limit for one Magic extraction.
+const EXTRACT_LIMIT: Duration = Duration::from_secs(300);
+
+/// The sources of a cell read and its logic known; nothing built yet.
+#[derive(Debug, Clone)]
+pub struct CellView {
+    pub short: String,
+    /// `gatelabs__<short>`.
+    pub name: String,
+    pub sources: CellSources,
+    /// Input pins, sorted by name.
+    pub inputs: Vec<String>,
+    /// Output pins, sorted by name.
+    pub outputs: Vec<String>,
+    pub logic: CellLogic,
+}
+
+impl CellView {
+    /// Read `cells/<cell>/<cell>.sym` and derive the functions from `<cell>.v` (iverilog runs
+    /// in `work_dir`).
+    pub fn load(dir: &Path, work_dir: &Path) -> Result<CellView> {
+        let sources = CellSources::new(dir);
+        let short = sources.short_name.clone();
+        let sym = symbolic::read(&sources.view("sym"))?;
+        let mut inputs = Vec::new();
+        let mut outputs = Vec::new();
+        for (pin, dir) in sym.pins.iter().zip(&sym.directions) {
+            match dir {
+                PinDirection::Input => inputs.push(pin.clone()),
+                PinDirection::Output => outputs.push(pin.clone()),
+                PinDirection::Inout => bail!(
+                    "{short}: pin {pin} is inout; views need each signal pin declared in or out in the .sym"
+                ),
+            }
+        }
+        inputs.sort();
+        outputs.sort();
+        if outputs.is_empty() {
+            bail!("{short}: no output pin in the .sym");
+        }
+        let name = cell_name(&short);
+        let logic = function::from_verilog(
+            &sources.view("v"),
+            &name,
+            &inputs,
+            &outputs,
+            &work_dir.join(&short).join("truth"),
+        )
+        .with_context(|| format!("logic function of {short} from its Verilog model"))?;
+        Ok(CellView { short, name, sources, inputs, outputs, logic })
+    }
+
+    /// The Liberty pin overrides for outputs without plain logic (three-state outputs).
+    pub fn pin_overrides(&self) -> Vec<PinOverride> {
+        self.logic
+            .outputs
+            .iter()
+            .filter_map(|o| {
+                let ts = o.three_state.clone()?;
+                Some(PinOverride {
+                    cell: self.name.clone(),
+                    pin: o.name.clone(),
+                    function: o.function.clone(),
+                    three_state: Some(ts),
+                    comment: "passes its input when enabled and floats otherwise: no plain logic, \
+                              so no NLDM arcs; see the pass-gate report and the cell's datasheet"
+                        .into(),
+                })
+            })
+            .collect()
+    }
+}
+
+/// A cell built and extracted.
+#[derive(Debug, Clone)]
+pub struct PreparedCell {
+    pub view: CellView,
+    pub gds: PathBuf,
+    pub lef: PathBuf,
+    /// Devices plus parasitic capacitance (Magic `ext2spice cthresh 0`).
+    pub pex_spice: PathBuf,
+    /// What charz simulates: `pex_spice`, or with complement inputs a copy whose subckt has
+    /// only the independent inputs and drives each complement pin from its pin through an
+    /// ideal inverter (see [`PreparedCell::write_charz_netlists`]).
+    pub charz_netlist: PathBuf,
+    /// With complement inputs: the copy with the roles swapped (each complement pin independent,
+    /// its pin driven), subckt `<name>__complements`, for the complement pins' capacitance.
+    pub complement_netlist: Option<PathBuf>,
+    pub width_um: f64,
+    pub height_um: f64,
+    /// Seconds spent building and extracting.
+    pub seconds: f64,
+}
+
+impl PreparedCell {
+    pub fn area_um2(&self) -> f64 {
+        super::round_sig(self.width_um * self.height_um, 8)
+    }
+
+    /// Write the netlists charz simulates into `dir` (a no-op without complement inputs).
+    pub fn write_charz_netlists(&mut self, dir: &Path) -> Result<()> {
+        let logic = &self.view.logic;
+        std::fs::create_dir_all(dir)?;
+        let sub = Subckt::parse(&canonical_netlist(&std::fs::read_to_string(&self.pex_spice)?, &self.view.name)?, &self.view.name)?;
+        self.complement_netlist = None;
+        if logic.complements.is_empty() {
+            let path = dir.join(format!("{}.charz.spice", self.view.name));
+            std::fs::write(&path, format!("* {}: extracted netlist in canonical order (gatelabs::views)\n{}", self.view.name, sub.text))?;
+            self.charz_netlist = path;
+            return Ok(());
+        }
+        let wrap = |name: &str, driven: &[(String, String)]| -> String {
+            // driven: (pin made internal, pin it is the complement of)
+            let pins: Vec<&str> = sub
+                .pins
+                .iter()
+                .map(String::as_str)
+                .filter(|p| !driven.iter().any(|(d, _)| d.eq_ignore_ascii_case(p)))
+                .collect();
+            let mut t = format!(
+                "* {}: {} driven as ideal complements (gatelabs::views)\n.subckt {name} {}\n",
+                self.view.name,
+                driven.iter().map(|(d, o)| format!("{d} = !{o}")).collect::<Vec<_>>().join(", "),
+                pins.join(" ")
+            );
+            for (d, o) in driven {
+                t += &format!("e_comp_{d} {d} VGND VPWR {o} 1\n");
+            }
+            for line in sub.text.lines().skip(1) {
+                t += line;
+                t += "\n";
+            }
+            t
+        };
+        let forward: Vec<(String, String)> = logic.complements.iter().map(|c| (c.pin.clone(), c.of.clone())).collect();
+        let backward: Vec<(String, String)> = logic.complements.iter().map(|c| (c.of.clone(), c.pin.clone())).collect();
+        let main = dir.join(format!("{}.charz.spice", self.view.name));
+        std::fs::write(&main, wrap(&self.view.name, &forward))?;
+        let comp = dir.join(format!("{}.complements.spice", self.view.name));
+        std::fs::write(&comp, wrap(&format!("{}__complements", self.view.name), &backward))?;
+        self.charz_netlist = main;
+        self.complement_netlist = Some(comp);
+        Ok(())
+    }
+
+    /// The spec measuring the complement pins' capacitance (no arcs): every `of` pin driven
+    /// from its complement pin. None without complement inputs.
+    pub fn complement_spec(&self) -> Option<CellSpec> {
+        let netlist = self.complement_netlist.clone()?;
+        let logic = &self.view.logic;
+        let mut inputs: Vec<String> = logic
+            .inputs
+            .iter()
+            .map(|p| logic.complements.iter().find(|c| &c.of == p).map_or(p.clone(), |c| c.pin.clone()))
+            .collect();
+        inputs.sort();
+        Some(CellSpec {
+            name: format!("{}__complements", self.view.name),
+            inputs,
+            outputs: self.view.outputs.iter().map(|o| OutputSpec { name: o.clone(), function: "0".into() }).collect(),
+            netlist,
+            supplies: SupplyPins::default(),
+            area: self.area_um2(),
+        })
+    }
+
+    /// What charz characterizes. Outputs without plain logic get the constant function `0`:
+    /// no arcs are planned for them, while pin capacitance and leakage are still measured;
+    /// the Liberty writer takes their function from [`CellView::pin_overrides`].
+    pub fn spec(&self) -> CellSpec {
+        CellSpec {
+            name: self.view.name.clone(),
+            inputs: self.view.logic.inputs.clone(),
+            outputs: self
+                .view
+                .logic
+                .outputs
+                .iter()
+                .map(|o| OutputSpec {
+                    name: o.name.clone(),
+                    function: if o.three_state.is_some() { "0".into() } else { o.function.clone() },
+                })
+                .collect(),
+            netlist: self.charz_netlist.clone(),
+            supplies: SupplyPins::default(),
+            area: self.area_um2(),
+        }
+    }
+}
+
+/// Build `view` into `<build>/cells/<cell>/` and extract it into `<build>/views/<cell>/extract/`.
+pub fn prepare(view: CellView, build_root: &Path) -> Result<PreparedCell> {
+    let start = std::time::Instant::now();
+    let out = build_root.join("cells").join(&view.short);
+    let built = view.sources.build().with_context(|| format!("building {}", view.short))?;
+    built.write_views(&view.short, &out)?;
+    let gds = out.join(format!("{}.gds", view.short));
+    let lef = out.join(format!("{}.lef", view.short));
+    let (width_um, height_um) = lef_size(&std::fs::read_to_string(&lef)?)
+        .with_context(|| format!("no SIZE in {}", lef.display()))?;
+    let ext = crate::signoff::extract(
+        &gds,
+        &view.name,
+        &build_root.join("views").join(&view.short).join("extract"),
+        EXTRACT_LIMIT,
+    )
+    .with_context(|| format!("extracting {}", view.short))?;
+    let mut cell = PreparedCell {
+        view,
+        gds,
+        lef,
+        charz_netlist: ext.pex_spice.clone(),
+        pex_spice: ext.pex_spice,
+        complement_netlist: None,
+        width_um,
+        height_um,
+        seconds: 0.0,
+    };
+    cell.write_charz_netlists(&build_root.join("views").join(&cell.view.short))?;
+    cell.seconds = start.elapsed().as_secs_f64();
+    Ok(cell)
+}
+
+/// Subckt `name` of a SPICE text with its element lines in a canonical order: Magic writes
+/// the same parasitic capacitors in a different order from run to run, and the order of the
+/// circuit matrix moves ngspice's results in the fifth digit. Devices keep their relative
+/// order; capacitors (two-terminal `C` lines) are written with their terminals sorted, sorted,
+/// and renumbered.
+pub fn canonical_netlist(text: &str, name: &str) -> Result<String> {
+    let sub = Subckt::parse(text, name)?;
+    let mut lines = sub.text.lines();
+    let header = lines.next().unwrap_or_default().to_string();
+    let mut others = Vec::new();
+    let mut caps: Vec<(String, String, String)> = Vec::new();
+    for line in lines {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        if w.first().is_some_and(|k| k.eq_ignore_ascii_case(".ends")) {
+            continue;
+        }
+        match w.as_slice() {
+            [c, a, b, v] if c.starts_with(['C', 'c']) => {
+                let (a, b) = if a <= b { (a, b) } else { (b, a) };
+                caps.push((a.to_string(), b.to_string(), v.to_string()));
+            }
+            _ => others.push(line.to_string()),
+        }
+    }
+    caps.sort();
+    let mut out = header + "\n";
+    for l in others {
+        out += &l;
+        out += "\n";
+    }
+    for (i, (a, b, v)) in caps.iter().enumerate() {
+        out += &format!("C{i} {a} {b} {v}\n");
+    }
+    out += ".ends\n";
+    Ok(out)
+}
+
+/// `SIZE w BY h` of the first macro in LEF text, um.
+pub fn lef_size(lef: &str) -> Option<(f64, f64)> {
+    let line = lef.lines().map(str::trim).find(|l| l.starts_with("SIZE "))?;
+    let words: Vec<&str> = line.trim_end_matches(';').split_whitespace().collect();
+    Some((words.get(1)?.parse().ok()?, words.get(3)?.parse().ok()?))
+}
+
+/// Cell folders under `cells_root` that hold a committed `<cell>.lef` (the cells tests cover),
+/// sorted by name.
+pub fn cells_with_lef(cells_root: &Path) -> Vec<PathBuf> {
+    let mut dirs: Vec<PathBuf> = std::fs::read_dir(cells_root)
+        .map(|rd| {
+            rd.filter_map(|e| e.ok().map(|e| e.path()))
+                .filter(|p| {
+                    let short = p.file_name().unwrap_or_default().to_string_lossy().into_owned();
+                    p.join(format!("{short}.lef")).is_file()
+                })
+                .collect()
+        })
+        .unwrap_or_default();
+    dirs.sort();
+    dirs
+}

@@ -1,0 +1,387 @@
+//! The half-page datasheet `cells/<cell>/<cell>.md` with a layout picture `cells/<cell>/<cell>.png`,
+//! generated from measured numbers only: the committed libraries (tt and ss datasheet
+//! corners), the pass-gate reports, and the kit's own Liberty files for the nearest kit cell.
+use super::cell::{CellView, PreparedCell};
+use super::passgate::{self, PassGateReport};
+use super::datasheet_corners;
+use crate::charz::corner::Corner;
+use crate::charz::liberty_reader::{timing_table, Group};
+use crate::charz::table::Table;
+use anyhow::{bail, Context, Result};
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+/// Width of the committed layout picture, px.
+pub const PNG_WIDTH_PX: u32 = 600;
+
+/// `gatelabs datasheet`.
+#[derive(Debug, Clone, clap::Args)]
+pub struct DatasheetArgs {
+    /// Cell folders (cells/<cell>)
+    pub cells: Vec<PathBuf>,
+    /// Folder with the characterized libraries
+    #[arg(long, default_value = "lib")]
+    pub lib: PathBuf,
+    /// Build folder (the cell is built into <build>/cells/<cell>/ for its picture)
+    #[arg(long, default_value = "build")]
+    pub build: PathBuf,
+}
+
+/// The kit cell we compare with and how its pins map to ours.
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitPeer {
+    pub cell: &'static str,
+    /// (our output, our input, kit output, kit input)
+    pub arcs: Vec<(&'static str, &'static str, &'static str, &'static str)>,
+    pub why: &'static str,
+}
+
+/// The nearest kit cell for each of our cells (by function), if any.
+pub fn kit_peer(short: &str) -> Option<KitPeer> {
+    let p = |cell, arcs, why| Some(KitPeer { cell, arcs, why });
+    match short {
+        "tg_1" => p(
+            "sky130_fd_sc_hd__ebufn_1",
+            vec![("Y", "A", "Z", "A")],
+            "the kit has no transmission gate; its nearest three-state path is the enabled buffer ebufn_1 A->Z",
+        ),
+        "mux2i_1" => p(
+            "sky130_fd_sc_hd__mux2i_1",
+            vec![("Y", "A0", "Y", "A0"), ("Y", "A1", "Y", "A1"), ("Y", "S", "Y", "S")],
+            "same function",
+        ),
+        "xnx2_1" => p(
+            "sky130_fd_sc_hd__xor2_1",
+            vec![("X", "A", "X", "A"), ("X", "B", "X", "B")],
+            "X = A xor B (the kit has no dual-rail XOR/XNOR; xnor2_1 would match XN)",
+        ),
+        "cplsum_1" => p(
+            "sky130_fd_sc_hd__xor2_1",
+            vec![("S", "H", "X", "A"), ("S", "CIN", "X", "B")],
+            "S = H xor CIN",
+        ),
+        "tgmaj_1" => p(
+            "sky130_fd_sc_hd__maj3_1",
+            vec![("COUT", "A", "X", "A"), ("COUT", "CIN", "X", "C")],
+            "carry = majority(A, B, CIN)",
+        ),
+        _ => None,
+    }
+}
+
+/// The kit library closest to our `corner`: same process and voltage, nearest temperature.
+pub fn kit_library(corner: &Corner) -> Option<(String, PathBuf)> {
+    let dir = crate::tool::sky130a().join("libs.ref/sky130_fd_sc_hd/lib");
+    let volts = format!("{:.2}", corner.supply_volts).replace('.', "v");
+    let mut best: Option<(f64, String, PathBuf)> = None;
+    for e in std::fs::read_dir(&dir).ok()?.flatten() {
+        let file = e.file_name().to_string_lossy().into_owned();
+        let Some(name) = file.strip_prefix("sky130_fd_sc_hd__").and_then(|f| f.strip_suffix(".lib")) else { continue };
+        let parts: Vec<&str> = name.split('_').collect();
+        if parts.len() != 3 || parts[0] != corner.process.name() || parts[2] != volts {
+            continue;
+        }
+        let t = parts[1].trim_end_matches('C');
+        let temp: f64 = match t.strip_prefix('n') {
+            Some(n) => -n.parse::<f64>().ok()?,
+            None => t.parse().ok()?,
+        };
+        let d = (temp - corner.temperature_c).abs();
+        if best.as_ref().is_none_or(|b| d < b.0) {
+            best = Some((d, name.to_string(), e.path()));
+        }
+    }
+    best.map(|b| (b.1, b.2))
+}
+
+/// One cell group of a Liberty file, parsed alone (the kit's files are 13 MB).
+pub fn read_cell(library: &Path, cell: &str) -> Result<Group> {
+    let text = std::fs::read_to_string(library).with_context(|| format!("reading {}", library.display()))?;
+    let key = format!("cell (\"{cell}\")");
+    let start = text.find(&key).with_context(|| format!("no cell {cell} in {}", library.display()))?;
+    let mut depth = 0usize;
+    let mut end = None;
+    for (i, ch) in text[start..].char_indices() {
+        match ch {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    end = Some(start + i + 1);
+                    break;
+                }
+            }
+            _ => {}
+        }
+    }
+    let end = end.with_context(|| format!("cell {cell} not closed in {}", library.display()))?;
+    let lib = Group::parse(&format!("library (x) {{\n{}\n}}\n", &text[start..end]))?;
+    Ok(lib)
+}
+
+/// Internal-power table `kind` (`rise_power`, `fall_power`) of `input`->`output` in a library group.
+pub fn power_table(lib: &Group, cell: &str, output: &str, input: &str, kind: &str) -> Result<Table> {
+    let pin = lib
+        .named("cell", cell)
+        .next()
+        .and_then(|c| c.named("pin", output).next())
+        .with_context(|| format!("no pin {output} in {cell}"))?;
+    let group = pin
+        .children("internal_power")
+        .find(|g| g.attribute("related_pin") == Some(input))
+        .and_then(|g| g.children(kind).next())
+        .with_context(|| format!("no {kind} {input}->{output} in {cell}"))?;
+    group.as_table()
+}
+
+/// Delay, transition and energy of one arc at one point: (rise, fall) each.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ArcNumbers {
+    pub delay: (f64, f64),
+    pub transition: (f64, f64),
+    pub energy: (f64, f64),
+}
+
+/// The numbers of `input`->`output` of `cell` in `lib` at (`slew`, `load`).
+pub fn arc_numbers(lib: &Group, cell: &str, output: &str, input: &str, slew: f64, load: f64) -> Result<ArcNumbers> {
+    let t = |kind: &str| -> Result<f64> { Ok(timing_table(lib, cell, output, input, kind)?.interpolate(slew, load)) };
+    let e = |kind: &str| -> Result<f64> { Ok(power_table(lib, cell, output, input, kind)?.interpolate(slew, load)) };
+    Ok(ArcNumbers {
+        delay: (t("cell_rise")?, t("cell_fall")?),
+        transition: (t("rise_transition")?, t("fall_transition")?),
+        energy: (e("rise_power")?, e("fall_power")?),
+    })
+}
+
+fn f3(v: f64) -> String {
+    format!("{v:.3}")
+}
+fn pair(p: (f64, f64)) -> String {
+    format!("{} / {}", f3(p.0), f3(p.1))
+}
+fn energy(p: (f64, f64)) -> String {
+    format!("{:.4} / {:.4}", p.0, p.1)
+}
+
+/// The description line of the Verilog model (`// <name>: <text>`).
+fn model_description(view: &CellView) -> String {
+    std::fs::read_to_string(view.sources.view("v"))
+        .ok()
+        .and_then(|t| {
+            t.lines()
+                .next()
+                .and_then(|l| l.strip_prefix("//"))
+                .map(|l| {
+                    let d = l.trim().trim_start_matches(&format!("{}:", view.name)).trim();
+                    let mut c = d.chars();
+                    c.next().map_or(String::new(), |f| f.to_uppercase().collect::<String>() + c.as_str())
+                })
+        })
+        .unwrap_or_default()
+}
+
+/// Render the layout to `cells/<cell>/<cell>.png`, [`PNG_WIDTH_PX`] wide.
+pub fn write_png(cell: &PreparedCell) -> Result<PathBuf> {
+    let big = cell.gds.with_extension("render.png");
+    crate::signoff::render_png(&cell.gds, &cell.view.name, &[], &big)?;
+    let out = cell.view.sources.view("png");
+    let run = crate::tool::run(
+        "convert",
+        &[
+            &big.to_string_lossy(),
+            "-resize",
+            &format!("{PNG_WIDTH_PX}x"),
+            "-strip",
+            "-colors",
+            "64",
+            "-define",
+            "png:exclude-chunks=date,time",
+            &std::fs::canonicalize(out.parent().unwrap_or(Path::new(".")))?.join(out.file_name().unwrap_or_default()).to_string_lossy(),
+        ],
+        Path::new("."),
+        std::time::Duration::from_secs(60),
+    )?;
+    if run.status != Some(0) {
+        bail!("convert failed: {}", run.text());
+    }
+    Ok(out)
+}
+
+/// Write `cells/<cell>/<cell>.md` (and the PNG) from the libraries in `lib_dir`.
+pub fn write(cell: &PreparedCell, lib_dir: &Path) -> Result<PathBuf> {
+    write_png(cell)?;
+    let text = text(cell, lib_dir)?;
+    let path = cell.view.sources.view("md");
+    std::fs::write(&path, text)?;
+    Ok(path)
+}
+
+/// The datasheet text.
+pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
+    let view = &cell.view;
+    let corners = datasheet_corners();
+    let libs: Vec<Group> = corners
+        .iter()
+        .map(|c| read_cell(&lib_dir.join(c.library_file_name()), &view.name))
+        .collect::<Result<_>>()?;
+    let peer = kit_peer(&view.short);
+    let kit: Vec<Option<(String, Group)>> = corners
+        .iter()
+        .map(|c| {
+            let (name, path) = kit_library(c)?;
+            let g = read_cell(&path, peer.as_ref()?.cell).ok()?;
+            Some((name, g))
+        })
+        .collect();
+    let (slew, load) = passgate::datasheet_point();
+    let mut t = String::new();
+    writeln!(t, "# {}\n", view.name)?;
+    writeln!(t, "<!-- generated by `gatelabs datasheet` / `gatelabs characterize` from {} and the kit's Liberty files; do not edit -->\n", lib_dir.display())?;
+    let desc = model_description(view);
+    if !desc.is_empty() {
+        writeln!(t, "{desc}\n")?;
+    }
+    writeln!(t, "**Function** (read from `{}.v` by simulating every input vector):", view.short)?;
+    for o in &view.logic.outputs {
+        match &o.three_state {
+            Some(ts) => writeln!(t, "`{} = {}`, high impedance when `{ts}`.", o.name, o.function)?,
+            None => writeln!(t, "`{} = {}`.", o.name, o.function)?,
+        }
+    }
+    for c in &view.logic.complements {
+        writeln!(
+            t,
+            "`{}` is always driven as `!{}` (stated in the model): other vectors are never applied, and characterization \
+             drives it as the ideal complement of `{}`, so it has no arcs of its own (it switches with `{}`).",
+            c.pin, c.of, c.of, c.of
+        )?;
+    }
+    writeln!(
+        t,
+        "\n**Size**: {:.3} x {:.3} um, area {:.4} um^2 (unithd site 0.46 x 2.72 um: {} sites).\n",
+        cell.width_um,
+        cell.height_um,
+        cell.area_um2(),
+        (cell.width_um / 0.46).round()
+    )?;
+    writeln!(t, "![layout of {}]({}.png)\n", view.name, view.short)?;
+    // Pins.
+    writeln!(t, "| Pin | Direction | Cap {} (pF) | Cap {} (pF) |", corners[0].name(), corners[1].name())?;
+    writeln!(t, "|---|---|---|---|")?;
+    for pin in view.inputs.iter().chain(&view.outputs) {
+        let dir = if view.inputs.contains(pin) { "input" } else { "output" };
+        let cap = |g: &Group| -> String {
+            g.named("cell", &view.name)
+                .next()
+                .and_then(|c| c.named("pin", pin).next())
+                .and_then(|p| p.attribute("capacitance"))
+                .and_then(|v| v.parse::<f64>().ok())
+                .map_or("-".into(), |v| format!("{v:.5}"))
+        };
+        writeln!(t, "| {pin} | {dir} | {} | {} |", cap(&libs[0]), cap(&libs[1]))?;
+    }
+    let leak = |g: &Group| -> String {
+        g.named("cell", &view.name)
+            .next()
+            .and_then(|c| c.attribute("cell_leakage_power"))
+            .and_then(|v| v.parse::<f64>().ok())
+            .map_or("-".into(), |v| format!("{v:.4}"))
+    };
+    writeln!(t, "\nLeakage (average over input states): {} nW at {}, {} nW at {}.\n", leak(&libs[0]), corners[0].name(), leak(&libs[1]), corners[1].name())?;
+    let point = format!("input slew {slew} ns, output load {load} pF (the middle point of the 7x7 tables)");
+    let kit_names = |k: &Vec<Option<(String, Group)>>| -> String {
+        k.iter().map(|x| x.as_ref().map_or("-".to_string(), |(n, _)| n.clone())).collect::<Vec<_>>().join(" and ")
+    };
+    if view.logic.is_plain() {
+        writeln!(t, "**Timing** at {point}; rise / fall; delay and transition in ns, internal energy in pJ.")?;
+        if let Some(p) = &peer {
+            writeln!(t, "Kit: `{}` ({}) from its Liberty at {}, same point.\n", p.cell, p.why, kit_names(&kit))?;
+        }
+        writeln!(t, "| Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |")?;
+        writeln!(t, "|---|---|---|---|---|---|---|---|")?;
+        for o in &view.outputs {
+            for i in &view.inputs {
+                for (k, corner) in corners.iter().enumerate() {
+                    let Ok(ours) = arc_numbers(&libs[k], &view.name, o, i, slew, load) else { continue };
+                    let theirs = peer.as_ref().and_then(|p| {
+                        let (_, _, ko, ki) = p.arcs.iter().find(|a| a.0 == o && a.1 == i)?;
+                        let (_, g) = kit[k].as_ref()?;
+                        arc_numbers(g, p.cell, ko, ki, slew, load).ok()
+                    });
+                    let (kd, kt, ke) = theirs.map_or(("-".into(), "-".into(), "-".into()), |n| (pair(n.delay), pair(n.transition), energy(n.energy)));
+                    writeln!(
+                        t,
+                        "| {i}->{o} | {} | {} | {} | {} | {kd} | {kt} | {ke} |",
+                        corner.name(),
+                        pair(ours.delay),
+                        pair(ours.transition),
+                        energy(ours.energy)
+                    )?;
+                }
+            }
+        }
+    } else {
+        let reports: Vec<Vec<PassGateReport>> = corners.iter().map(|c| passgate::read_reports(lib_dir, c)).collect::<Result<_>>()?;
+        writeln!(
+            t,
+            "**No NLDM arcs.** The output is not driven on every input vector (it floats when disabled), so it has no plain \
+             logic function to sensitize arcs from, and its delay depends on what drives the input. The Liberty file lists the \
+             cell with area, pins (capacitance), pg_pins and leakage, and the output as three_state without timing. Instead, \
+             the extracted netlist (with parasitic C) gets this stated test, driven by an ideal source: DC on-resistance with a \
+             10 uA test current, and pass delay, transition and output levels at {point}.\n"
+        )?;
+        if let Some(p) = &peer {
+            writeln!(t, "Kit: `{}` ({}) from its Liberty at {}, same point.\n", p.cell, p.why, kit_names(&kit))?;
+        }
+        writeln!(t, "| Path | Corner | R_on at 0 / VDD/2 / VDD (kohm) | Delay | Transition | Levels passed (V) | Kit delay | Kit transition |")?;
+        writeln!(t, "|---|---|---|---|---|---|---|---|")?;
+        for (k, corner) in corners.iter().enumerate() {
+            for r in reports[k].iter().filter(|r| r.cell == view.name) {
+                let theirs = peer.as_ref().and_then(|p| {
+                    let (_, _, ko, ki) = p.arcs.iter().find(|a| a.0 == r.path.output && a.1 == r.path.input)?;
+                    let (_, g) = kit[k].as_ref()?;
+                    arc_numbers(g, p.cell, ko, ki, slew, load).ok()
+                });
+                let (kd, kt) = theirs.map_or(("-".into(), "-".into()), |n| (pair(n.delay), pair(n.transition)));
+                writeln!(
+                    t,
+                    "| {}->{} ({}) | {} | {} | {} | {} | {:.3} / {:.3} | {kd} | {kt} |",
+                    r.path.input,
+                    r.path.output,
+                    r.path.enable_text(),
+                    corner.name(),
+                    r.r_on_kohm.iter().map(|x| format!("{:.2}", x.1)).collect::<Vec<_>>().join(" / "),
+                    pair((r.delay_rise_ns, r.delay_fall_ns)),
+                    pair((r.transition_rise_ns, r.transition_fall_ns)),
+                    r.level_high_v,
+                    r.level_low_v,
+                )?;
+            }
+        }
+    }
+    Ok(t)
+}
+
+/// The `datasheet` command: build each cell (for its picture) and write its datasheet.
+pub fn run_command(args: &DatasheetArgs) -> Result<()> {
+    for dir in &args.cells {
+        let view = CellView::load(dir, &args.build.join("views"))?;
+        let out = args.build.join("cells").join(&view.short);
+        view.sources.build()?.write_views(&view.short, &out)?;
+        let lef = out.join(format!("{}.lef", view.short));
+        let (width_um, height_um) = super::cell::lef_size(&std::fs::read_to_string(&lef)?).context("no SIZE in LEF")?;
+        let cell = PreparedCell {
+            gds: out.join(format!("{}.gds", view.short)),
+            pex_spice: PathBuf::new(),
+            charz_netlist: PathBuf::new(),
+            complement_netlist: None,
+            lef,
+            view,
+            width_um,
+            height_um,
+            seconds: 0.0,
+        };
+        println!("wrote {}", write(&cell, &args.lib)?.display());
+    }
+    Ok(())
+}

@@ -1,0 +1,242 @@
+//! Characterizing cells at corners and writing the libraries: `gatelabs characterize`.
+//!
+//! Every cell is built and extracted with parasitic C, then one ngspice session per cell
+//! and corner runs in parallel (charz's runner: progress bar and one line per job). Cells
+//! without plain logic get the pass-gate test instead of arcs. Output: one Liberty file per
+//! corner holding every cell (`<out>/gatelabs__<corner>.lib`), sorted by cell name with
+//! pins sorted by name and numbers printed with five significant digits, so a regenerated
+//! library compares equal to the committed one on the same machine; plus
+//! `<out>/gatelabs__<corner>.passgate.json` and, when tt and ss were characterized, the datasheets.
+use super::cell::{prepare, CellView, PreparedCell};
+use super::passgate::{self, PassGateReport};
+use crate::charz::corner::Corner;
+use crate::charz::liberty::{write_library_with, PinOverride};
+use crate::charz::runner::{all_jobs, characterize_all, totals, JobOutcome};
+use crate::charz::table::TableSize;
+use crate::charz::{CellCharacterization, CharOptions};
+use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+/// `gatelabs characterize`.
+#[derive(Debug, Clone, clap::Args)]
+pub struct CharacterizeArgs {
+    /// Cell folders (cells/<cell>)
+    pub cells: Vec<PathBuf>,
+    /// Corners: full names (tt_027C_1v80) or process names; `tt` is tt_027C_1v80 and `ss` is
+    /// ss_125C_1v60 (the datasheet corners), `ff` every ff corner. Default: tt,ss.
+    #[arg(long, conflicts_with = "all_corners")]
+    pub corners: Option<String>,
+    /// All nine corners (ff/tt/ss at -40/27/125 C).
+    #[arg(long)]
+    pub all_corners: bool,
+    /// Folder for the Liberty files and pass-gate reports.
+    #[arg(long, default_value = "lib")]
+    pub out: PathBuf,
+    /// Build folder (views in <build>/cells, extraction and ngspice runs in <build>/views).
+    #[arg(long, default_value = "build")]
+    pub build: PathBuf,
+    /// 3x3 tables instead of the 7x7 production tables (quick looks only).
+    #[arg(long)]
+    pub quick: bool,
+    /// Do not rewrite cells/<cell>/<cell>.md and .png.
+    #[arg(long)]
+    pub no_datasheets: bool,
+}
+
+/// The corners `args` ask for.
+pub fn selected_corners(args: &CharacterizeArgs) -> Result<Vec<Corner>> {
+    if args.all_corners {
+        Ok(Corner::all())
+    } else {
+        super::parse_corner_selection(args.corners.as_deref().unwrap_or("tt,ss"))
+    }
+}
+
+/// Read, build and extract `dirs` in parallel, in the order given. With `skip_failures`,
+/// a cell that fails is left out with a printed notice; otherwise the first failure is returned.
+pub fn prepare_cells(dirs: &[PathBuf], build_root: &Path, skip_failures: bool) -> Result<Vec<PreparedCell>> {
+    let work = build_root.join("views");
+    let results: Vec<(PathBuf, Result<PreparedCell>)> = dirs
+        .par_iter()
+        .map(|dir| {
+            let r = CellView::load(dir, &work).and_then(|v| prepare(v, build_root));
+            (dir.clone(), r)
+        })
+        .collect();
+    let mut cells = Vec::new();
+    for (dir, r) in results {
+        match r {
+            Ok(c) => {
+                eprintln!("prepared {} (build + extraction) in {:.2} s", c.view.short, c.seconds);
+                cells.push(c)
+            }
+            Err(e) if skip_failures => {
+                eprintln!("notice: skipping {}: {e:#}", dir.display())
+            }
+            Err(e) => return Err(e.context(format!("preparing {}", dir.display()))),
+        }
+    }
+    cells.sort_by(|a, b| a.view.name.cmp(&b.view.name));
+    Ok(cells)
+}
+
+/// Everything one characterization produced.
+pub struct Characterized {
+    pub outcomes: Vec<JobOutcome>,
+    pub passgate: Vec<PassGateReport>,
+    /// Wall time of the ngspice phase (characterization and pass-gate tests), s.
+    pub seconds: f64,
+}
+
+/// Characterize `cells` at `corners` in parallel: charz jobs, then the pass-gate tests.
+pub fn characterize_cells(cells: &[PreparedCell], corners: &[Corner], options: &CharOptions) -> Result<Characterized> {
+    let start = Instant::now();
+    let mut specs: Vec<_> = cells.iter().map(PreparedCell::spec).collect();
+    specs.extend(cells.iter().filter_map(PreparedCell::complement_spec));
+    let all = characterize_all(&all_jobs(&specs, corners), options);
+    let outcomes = merge_complements(cells, all);
+    let pass_jobs: Vec<(&PreparedCell, Corner)> = cells
+        .iter()
+        .filter(|c| !c.view.logic.is_plain())
+        .flat_map(|c| corners.iter().map(move |k| (c, *k)))
+        .collect();
+    let passgate: Vec<Result<Vec<PassGateReport>>> = pass_jobs
+        .par_iter()
+        .map(|(c, k)| {
+            let r = passgate::test_cell(c, k, &options.work_dir);
+            if let Ok(reports) = &r {
+                for p in reports {
+                    eprintln!(
+                        "{} {}: pass-gate test {}->{} in {:.2} s",
+                        c.view.short,
+                        k.name(),
+                        p.path.input,
+                        p.path.output,
+                        p.seconds
+                    );
+                }
+            }
+            r
+        })
+        .collect();
+    let passgate: Vec<PassGateReport> = passgate.into_iter().collect::<Result<Vec<_>>>()?.concat();
+    Ok(Characterized { outcomes, passgate, seconds: start.elapsed().as_secs_f64() })
+}
+
+/// Fold the complement-pin jobs (`<cell>__complements`) into their cells' outcomes: their
+/// input capacitance for the complement pins, input pins sorted by name.
+fn merge_complements(cells: &[PreparedCell], all: Vec<JobOutcome>) -> Vec<JobOutcome> {
+    let (extra, mut main): (Vec<JobOutcome>, Vec<JobOutcome>) =
+        all.into_iter().partition(|o| o.cell.ends_with("__complements"));
+    for o in &mut main {
+        let Some(cell) = cells.iter().find(|c| c.view.name == o.cell) else { continue };
+        let name = format!("{}__complements", o.cell);
+        let Some(x) = extra.iter().find(|x| x.cell == name && x.corner == o.corner) else { continue };
+        o.seconds += x.seconds;
+        match (&mut o.result, &x.result) {
+            (Ok(c), Ok(xc)) => {
+                for comp in &cell.view.logic.complements {
+                    if let Some(cap) = xc.input_caps.iter().find(|k| k.pin == comp.pin) {
+                        c.input_caps.push(cap.clone());
+                    }
+                }
+                c.input_caps.sort_by(|a, b| a.pin.cmp(&b.pin));
+                c.timing.wall_seconds += xc.timing.wall_seconds;
+                c.timing.analysis_seconds += xc.timing.analysis_seconds;
+                c.timing.elapsed_seconds += xc.timing.elapsed_seconds;
+                c.timing.simulations += xc.timing.simulations;
+            }
+            (Ok(_), Err(e)) => o.result = Err(anyhow::anyhow!("complement pins of {}: {e:#}", o.cell)),
+            _ => {}
+        }
+    }
+    main
+}
+
+/// Write one library per corner (cells sorted by name) and one pass-gate report per corner.
+/// Fails if any job failed.
+pub fn write_outputs(out: &Path, cells: &[PreparedCell], corners: &[Corner], done: &Characterized) -> Result<Vec<PathBuf>> {
+    let overrides: Vec<PinOverride> = cells.iter().flat_map(|c| c.view.pin_overrides()).collect();
+    let mut written = Vec::new();
+    for corner in corners {
+        let mut chars: Vec<CellCharacterization> = Vec::new();
+        for o in done.outcomes.iter().filter(|o| o.corner == *corner) {
+            let c = o
+                .result
+                .as_ref()
+                .map_err(|e| anyhow::anyhow!("{} {}: {e:#}", o.cell, o.corner.name()))?;
+            chars.push(c.clone());
+        }
+        chars.sort_by(|a, b| a.cell.name.cmp(&b.cell.name));
+        written.push(write_library_with(out, corner, &chars, &overrides)?);
+        if cells.iter().any(|c| !c.view.logic.is_plain()) {
+            written.push(passgate::write_reports(out, corner, &done.passgate)?);
+        }
+    }
+    Ok(written)
+}
+
+/// Characterization options for production libraries under `build_root`.
+pub fn production_options(build_root: &Path, quick: bool) -> CharOptions {
+    let size = if quick { TableSize::Reduced3x3 } else { TableSize::Production7x7 };
+    CharOptions::new(size, &build_root.join("views").join("charz"))
+}
+
+/// The `characterize` command.
+pub fn run_command(args: &CharacterizeArgs) -> Result<()> {
+    let start = Instant::now();
+    let corners = selected_corners(args)?;
+    if args.cells.is_empty() {
+        bail!("no cells given");
+    }
+    let cells = prepare_cells(&args.cells, &args.build, true)?;
+    if cells.is_empty() {
+        bail!("none of the {} cells could be built and extracted", args.cells.len());
+    }
+    let prep_s = start.elapsed().as_secs_f64();
+    eprintln!(
+        "characterizing {} cells ({}) at {} corners on {} threads",
+        cells.len(),
+        cells.iter().map(|c| c.view.short.as_str()).collect::<Vec<_>>().join(", "),
+        corners.len(),
+        rayon::current_num_threads()
+    );
+    let options = production_options(&args.build, args.quick);
+    let mut done = characterize_cells(&cells, &corners, &options)?;
+    eprintln!("{}", totals(&done.outcomes));
+    // A cell that fails at any corner is left out of every library, with a notice.
+    let mut left_out = Vec::new();
+    for o in done.outcomes.iter().filter(|o| o.result.is_err()) {
+        if !left_out.iter().any(|(n, _): &(String, String)| *n == o.cell) {
+            left_out.push((o.cell.clone(), o.summary()));
+        }
+    }
+    for (name, why) in &left_out {
+        eprintln!("notice: leaving {name} out of every library: {why}");
+    }
+    let cells: Vec<PreparedCell> = cells.into_iter().filter(|c| !left_out.iter().any(|(n, _)| *n == c.view.name)).collect();
+    done.outcomes.retain(|o| !left_out.iter().any(|(n, _)| *n == o.cell));
+    if cells.is_empty() {
+        bail!("no cell was characterized at every corner");
+    }
+    for path in write_outputs(&args.out, &cells, &corners, &done)? {
+        println!("wrote {}", path.display());
+    }
+    let ds_corners = super::datasheet_corners();
+    if !args.no_datasheets && ds_corners.iter().all(|c| args.out.join(c.library_file_name()).is_file()) {
+        for c in &cells {
+            let path = super::datasheet::write(c, &args.out)
+                .with_context(|| format!("datasheet of {}", c.view.short))?;
+            println!("wrote {}", path.display());
+        }
+    }
+    eprintln!(
+        "characterize: {:.1} s total ({:.1} s build and extraction, {:.1} s ngspice phase)",
+        start.elapsed().as_secs_f64(),
+        prep_s,
+        done.seconds
+    );
+    Ok(())
+}

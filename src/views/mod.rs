@@ -1,0 +1,84 @@
+//! A cell's timing views and datasheet: the glue from sources to Liberty, Verilog checks,
+//! pass-gate reports and the datasheet.
+//!
+//! - [`function`]: the logic function read from the cell's Verilog model (iverilog, truth
+//!   table to Liberty sum of products); the model is the single source of the function.
+//! - [`cell`]: build a cell, extract it with parasitics and turn it into a [`crate::charz::CellSpec`].
+//! - [`library`]: characterize cells at corners in parallel and write one deterministic
+//!   Liberty file per corner (`gatelabs__<corner>.lib`).
+//! - [`passgate`]: the stated DC and transient test for cells without plain logic (tg_1).
+//! - [`datasheet`]: the half-page `cells/<cell>/<cell>.md` with a layout picture and the kit's
+//!   nearest cell beside ours.
+//! - [`lef_check`]: every LEF pin rectangle lies on drawn shapes of that pin's net in the GDS.
+pub mod cell;
+pub mod datasheet;
+pub mod function;
+pub mod lef_check;
+pub mod library;
+pub mod passgate;
+
+use crate::charz::corner::{Corner, Process};
+
+/// Layout and subckt name of a cell: `gatelabs__<short>`.
+pub fn cell_name(short: &str) -> String {
+    format!("gatelabs__{short}")
+}
+
+/// The two corners the datasheets, the CI comparison and the interpolation check use:
+/// typical (tt, 27 C, 1.80 V) and slow-hot (ss, 125 C, 1.60 V).
+pub fn datasheet_corners() -> [Corner; 2] {
+    [Corner::typical(), Corner::new(Process::Ss, 125.0)]
+}
+
+/// Parse a corner list such as `tt,ss` (process names: every temperature of those processes)
+/// or full names such as `tt_027C_1v80,ss_125C_1v60`.
+pub fn parse_corners(text: &str) -> anyhow::Result<Vec<Corner>> {
+    let all = Corner::all();
+    let mut out: Vec<Corner> = Vec::new();
+    for word in text.split(',').map(str::trim).filter(|w| !w.is_empty()) {
+        let matched: Vec<Corner> = all
+            .iter()
+            .filter(|c| c.name() == word || c.process.name() == word)
+            .copied()
+            .collect();
+        if matched.is_empty() {
+            anyhow::bail!(
+                "unknown corner {word:?}; known: {} (or a process name: ff, tt, ss)",
+                all.iter().map(|c| c.name()).collect::<Vec<_>>().join(", ")
+            );
+        }
+        for c in matched {
+            if !out.contains(&c) {
+                out.push(c);
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// Like [`parse_corners`], except that a bare process name picks only its datasheet corner
+/// when there is one (`tt` is tt_027C_1v80, `ss` is ss_125C_1v60, `ff` is every ff corner).
+pub fn parse_corner_selection(text: &str) -> anyhow::Result<Vec<Corner>> {
+    let mut out = Vec::new();
+    for word in text.split(',').map(str::trim).filter(|w| !w.is_empty()) {
+        let pick: Vec<Corner> = match datasheet_corners().iter().find(|c| c.process.name() == word) {
+            Some(c) => vec![*c],
+            None => parse_corners(word)?,
+        };
+        for c in pick {
+            if !out.contains(&c) {
+                out.push(c);
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// Five significant digits, rounded as a number (for reports that go through serde).
+pub fn round_sig(v: f64, digits: i32) -> f64 {
+    if v == 0.0 || !v.is_finite() {
+        return v;
+    }
+    let scale = 10f64.powi(digits - 1 - v.abs().log10().floor() as i32);
+    (v * scale).round() / scale
+}
