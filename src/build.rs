@@ -37,15 +37,6 @@ pub fn build(sym: &Path, script: &Path) -> anyhow::Result<Built> {
     let script = routescript::read(script)?;
     let mut layout = layout::generate(&cell)?;
     let routes = script.route(&mut layout)?;
-    layout.fill_notches();
-    let unreachable: Vec<&str> = layout.signal_pins().into_iter().filter(|p| layout.pin_access_point(p).is_none()).collect();
-    if !unreachable.is_empty() {
-        anyhow::bail!(
-            "{}: pins {} have no spot where a block router can land a via (met1 pad 0.14 um clear of other met1): change the column order or router script",
-            cell.file.display(),
-            unreachable.join(", ")
-        );
-    }
     layout.label_pins(&cell);
     Ok(Built { cell, layout, routes })
 }

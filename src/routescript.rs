@@ -139,52 +139,87 @@ fn shape_layer(l: Layer) -> Option<ShapeLayer> {
 }
 
 impl RouteScript {
-    /// Wire `layout` with the routers as this script directs; on success the wires are
-    /// added to the layout, on failure the layout is left as it was.
+    /// Wire `layout` with the routers as this script directs, fill same-net notches, and
+    /// make sure a block router can land a via on every signal pin. Pins left unreachable
+    /// by a first pass get a reserved landing and the cell is routed again. On failure the
+    /// layout is left as it was.
     pub fn route(&self, layout: &mut Layout) -> anyhow::Result<Vec<route::NetReport>> {
+        let mut base = layout.clone();
         for (layer, net, rect) in &self.fixed {
-            layout.shapes.push(Shape { layer: *layer, rect: *rect, net: Some(net.clone()) });
+            base.shapes.push(Shape { layer: *layer, rect: *rect, net: Some(net.clone()) });
         }
-        let mut names: Vec<String> = self.order.iter().filter(|n| layout.terminals.contains_key(*n)).cloned().collect();
-        if let Some(unknown) = self.order.iter().find(|n| !layout.terminals.contains_key(*n)) {
+        if let Some(unknown) = self.order.iter().find(|n| !base.terminals.contains_key(*n)) {
             anyhow::bail!("router script orders net `{unknown}`, which the cell does not have");
         }
+        // Reservations close routing channels, so grow them only as far as needed:
+        // none, then the pins found unreachable (growing), then every signal pin.
+        let mut every_pin: Vec<String> = base.signal_pins().into_iter().map(String::from).collect();
+        every_pin.sort();
+        let mut attempts: Vec<Vec<String>> = vec![Vec::new()];
+        let mut first_failure = None;
+        let mut next = 0;
+        while next < attempts.len() {
+            let reserve = attempts[next].clone();
+            next += 1;
+            match self.route_once(&base, &reserve) {
+                Ok((routed, reports)) => {
+                    let unreachable = unreachable_pins(&routed);
+                    if unreachable.is_empty() {
+                        *layout = routed;
+                        return Ok(reports);
+                    }
+                    first_failure.get_or_insert_with(|| {
+                        anyhow::anyhow!(
+                            "{}: pins {} have no spot where a block router can land a via (met1 pad 0.14 um clear of other met1): change the column order or router script",
+                            layout.name,
+                            unreachable.join(", ")
+                        )
+                    });
+                    let mut grown: Vec<String> = reserve.iter().chain(&unreachable).cloned().collect();
+                    grown.sort();
+                    grown.dedup();
+                    if !attempts.contains(&grown) {
+                        attempts.push(grown);
+                    }
+                }
+                Err(e) => {
+                    first_failure.get_or_insert(e);
+                }
+            }
+            if next == attempts.len() && !attempts.contains(&every_pin) {
+                attempts.push(every_pin.clone());
+            }
+        }
+        Err(first_failure.expect("at least one routing pass ran"))
+    }
+
+    /// One routing pass over `base`, keeping a via landing free on each pin in `reserve`.
+    fn route_once(&self, base: &Layout, reserve: &[String]) -> anyhow::Result<(Layout, Vec<route::NetReport>)> {
         // Without a default router only the nets the script names are wired: a student
         // skeleton routes nothing until the student says what to route.
+        let mut names: Vec<String> = self.order.clone();
         names.extend(
-            layout
-                .terminals
+            base.terminals
                 .keys()
                 .filter(|n| !self.order.contains(n))
                 .filter(|n| self.default_router.is_some() || self.per_net.contains_key(*n))
                 .cloned(),
         );
         let index: BTreeMap<&str, usize> = names.iter().enumerate().map(|(i, n)| (n.as_str(), i)).collect();
-        let mut fixed: Vec<route::Shape> = layout
+        let mut fixed: Vec<route::Shape> = base
             .shapes
             .iter()
             .filter_map(|s| {
                 let layer = shape_layer(s.layer)?;
-                let net = match s.net.as_deref() {
-                    Some(n) => Some(*index.get(n)?),
-                    None => None,
-                };
+                // Shapes of nets with nothing to route block every net (net None).
+                let net = s.net.as_deref().and_then(|n| index.get(n).copied());
                 Some(route::Shape { layer, rect: s.rect, net })
             })
             .collect();
-        // Shapes of nets with nothing to route still block every other net.
-        for s in &layout.shapes {
-            if let (Some(layer), Some(n)) = (shape_layer(s.layer), s.net.as_deref()) {
-                if !index.contains_key(n) {
-                    fixed.push(route::Shape { layer, rect: s.rect, net: None });
-                }
-            }
-        }
-        // Keep a via landing free on each signal pin so a block router can reach it.
-        for pin in layout.signal_pins() {
-            let Some(&net) = index.get(pin) else { continue };
-            let reserved = layout.terminals[pin].iter().find_map(|t| layout.legal_access_pad(pin, layout.xs[t.ix], layout.ys[t.iy]));
-            if let Some(rect) = reserved {
+        for pin in reserve {
+            let Some(&net) = index.get(pin.as_str()) else { continue };
+            let landing = base.terminals[pin].iter().find_map(|t| base.legal_access_pad(pin, base.xs[t.ix], base.ys[t.iy]));
+            if let Some(rect) = landing {
                 fixed.push(route::Shape { layer: ShapeLayer::Met1, rect, net: Some(net) });
             }
         }
@@ -197,32 +232,37 @@ impl RouteScript {
                 let (router, costs) = self.per_net.get(n).cloned().unwrap_or((None, None));
                 NetSpec {
                     name: n.clone(),
-                    terminals: layout.terminals[n].iter().map(|t| Node { layer: RLayer::Li1, ix: t.ix, iy: t.iy }).collect(),
+                    terminals: base.terminals[n].iter().map(|t| Node { layer: RLayer::Li1, ix: t.ix, iy: t.iy }).collect(),
                     router: router.or(self.default_router).unwrap_or(RouterKind::Maze),
                     costs,
                 }
             })
             .collect();
         let problem = Problem {
-            grid: Grid { xs: layout.xs.clone(), ys: layout.ys.clone() },
+            grid: Grid { xs: base.xs.clone(), ys: base.ys.clone() },
             fixed,
             nets,
             costs: self.costs.unwrap_or_default(),
             rules: WireRules::sky130(),
             max_ripups: 8,
         };
-        let solution = route::route_all(&problem).map_err(|e| anyhow::anyhow!("{}: {e}", layout.name))?;
+        let solution = route::route_all(&problem).map_err(|e| anyhow::anyhow!("{}: {e}", base.name))?;
+        let mut routed = base.clone();
         for s in &solution.shapes {
             let layer = match s.layer {
                 ShapeLayer::Li1 => Layer::Li1,
                 ShapeLayer::Mcon => Layer::Mcon,
                 ShapeLayer::Met1 => Layer::Met1,
             };
-            let net = s.net.map(|i| names[i].clone());
-            layout.shapes.push(Shape { layer, rect: s.rect, net });
+            routed.shapes.push(Shape { layer, rect: s.rect, net: s.net.map(|i| names[i].clone()) });
         }
-        Ok(solution.per_net)
+        routed.fill_notches();
+        Ok((routed, solution.per_net))
     }
+}
+
+fn unreachable_pins(layout: &Layout) -> Vec<String> {
+    layout.signal_pins().into_iter().filter(|p| layout.pin_access_point(p).is_none()).map(String::from).collect()
 }
 
 #[cfg(test)]

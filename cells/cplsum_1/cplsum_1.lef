@@ -116,8 +116,8 @@ MACRO gatelabs__cplsum_1
             RECT 1.170 0.440 1.310 1.090 ;
             RECT 1.170 0.950 2.510 1.090 ;
             RECT 2.370 0.950 2.510 1.430 ;
-            RECT 2.370 1.290 2.510 1.940 ;
-            RECT 0.210 1.800 2.510 1.940 ;
+            RECT 1.890 0.950 2.030 1.940 ;
+            RECT 0.210 1.800 2.030 1.940 ;
             RECT 0.210 1.800 0.350 2.280 ;
             RECT 1.095 0.395 1.385 0.625 ;
             RECT 2.325 1.215 2.555 1.505 ;
