@@ -21,7 +21,7 @@ check: cells
 test: install
 	@bash scripts/test.sh
 
-temps: cells
+temps: $(GATELABS)
 	@$(GATELABS) characterize $(addprefix cells/,$(CELLS)) --all-corners --out lib
 
 bench: $(GATELABS)

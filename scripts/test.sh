@@ -13,7 +13,7 @@ stage() {
 }
 stage "build" cargo build --release --all-targets --quiet
 stage "unit and property tests" cargo test --release --lib
-stage "integration tests (tools)" cargo test --release --tests -- --test-threads="$(nproc)"
-if [ -x blocks/allcells/run.sh ]; then
-  stage "allcells block (OpenROAD, DRC, LVS)" bash blocks/allcells/run.sh
-fi
+stage "integration tests (tools)" cargo test --release --test '*'
+stage "build every cell" make --no-print-directory cells
+stage "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real
+stage "allcells block with a damaged LEF (must be rejected)" bash blocks/allcells/run.sh damaged

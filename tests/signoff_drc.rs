@@ -71,7 +71,7 @@ fn abutment_array_is_clean_in_both_decks() {
     assert!(magic.is_clean(), "magic:\n{}", magic.summary());
     let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout"), LIMIT).unwrap();
     assert!(klayout.is_clean(), "klayout:\n{}", klayout.summary());
-    render_png(&placed.gds, &placed.top, &[], &dir.join("array.png")).unwrap();
+    render_png(&placed.gds, &placed.top, &[], &dir.join("array.png"), 1200).unwrap();
 }
 
 #[test]
@@ -123,6 +123,7 @@ fn slivers_below_spacing_fail_both_decks() {
         &placed.top,
         &klayout.markers(),
         &dir.join("sliver.png"),
+        1200,
     )
     .unwrap();
     assert!(dir.join("sliver.png").metadata().unwrap().len() > 1000);

@@ -8,26 +8,26 @@ use std::time::Duration;
 
 /// Rendering one cell takes well under a second; this only guards against a hang.
 const RENDER_LIMIT: Duration = Duration::from_secs(60);
-const WIDTH_PX: &str = "1200";
 
 #[derive(Deserialize)]
 struct ScriptResult {}
 
 /// Draws `top` of `gds` with `markers` (microns) to `out_png`, 1200 px wide.
-pub fn render_png(gds: &Path, top: &str, markers: &[Rect], out_png: &Path) -> Result<()> {
+pub fn render_png(gds: &Path, top: &str, markers: &[Rect], out_png: &Path, width_px: u32) -> Result<()> {
     let gds = gds_with_cell(gds, top)?;
     let dir = output_dir(out_png.parent().unwrap_or(Path::new(".")))?;
     let out_png = dir.join(out_png.file_name().unwrap_or_default());
     let lyp = tool::sky130a().join("libs.tech/klayout/tech/sky130A.lyp");
     let boxes: Vec<[f64; 4]> = markers.iter().map(|m| [m.x1, m.y1, m.x2, m.y2]).collect();
     let boxes = serde_json::to_string(&boxes).unwrap_or_else(|_| "[]".into());
+    let width = width_px.to_string();
     let args = [
         gds.to_str().unwrap_or_default(),
         top,
         lyp.to_str().unwrap_or_default(),
         boxes.as_str(),
         out_png.to_str().unwrap_or_default(),
-        WIDTH_PX,
+        width.as_str(),
     ];
     let _: ScriptResult = run_python("render.py", &args, &dir, RENDER_LIMIT)?;
     Ok(())

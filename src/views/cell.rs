@@ -61,7 +61,14 @@ impl CellView {
             &work_dir.join(&short).join("truth"),
         )
         .with_context(|| format!("logic function of {short} from its Verilog model"))?;
-        Ok(CellView { short, name, sources, inputs, outputs, logic })
+        Ok(CellView {
+            short,
+            name,
+            sources,
+            inputs,
+            outputs,
+            logic,
+        })
     }
 
     /// The Liberty pin overrides for outputs without plain logic (three-state outputs).
@@ -115,43 +122,65 @@ impl PreparedCell {
     pub fn write_charz_netlists(&mut self, dir: &Path) -> Result<()> {
         let logic = &self.view.logic;
         std::fs::create_dir_all(dir)?;
-        let sub = Subckt::parse(&canonical_netlist(&std::fs::read_to_string(&self.pex_spice)?, &self.view.name)?, &self.view.name)?;
+        let sub = Subckt::parse(
+            &canonical_netlist(&std::fs::read_to_string(&self.pex_spice)?, &self.view.name)?,
+            &self.view.name,
+        )?;
         self.complement_netlist = None;
         if logic.complements.is_empty() {
             let path = dir.join(format!("{}.charz.spice", self.view.name));
-            std::fs::write(&path, format!("* {}: extracted netlist in canonical order (gatelabs::views)\n{}", self.view.name, sub.text))?;
+            std::fs::write(
+                &path,
+                format!(
+                    "* {}: extracted netlist in canonical order (gatelabs::views)\n{}",
+                    self.view.name, sub.text
+                ),
+            )?;
             self.charz_netlist = path;
             return Ok(());
         }
-        let wrap = |name: &str, driven: &[(String, String)]| -> String {
-            // driven: (pin made internal, pin it is the complement of)
-            let pins: Vec<&str> = sub
-                .pins
-                .iter()
-                .map(String::as_str)
-                .filter(|p| !driven.iter().any(|(d, _)| d.eq_ignore_ascii_case(p)))
-                .collect();
-            let mut t = format!(
+        let wrap =
+            |name: &str, driven: &[(String, String)]| -> String {
+                // driven: (pin made internal, pin it is the complement of)
+                let pins: Vec<&str> = sub
+                    .pins
+                    .iter()
+                    .map(String::as_str)
+                    .filter(|p| !driven.iter().any(|(d, _)| d.eq_ignore_ascii_case(p)))
+                    .collect();
+                let mut t =
+                    format!(
                 "* {}: {} driven as ideal complements (gatelabs::views)\n.subckt {name} {}\n",
                 self.view.name,
                 driven.iter().map(|(d, o)| format!("{d} = !{o}")).collect::<Vec<_>>().join(", "),
                 pins.join(" ")
             );
-            for (d, o) in driven {
-                t += &format!("e_comp_{d} {d} VGND VPWR {o} 1\n");
-            }
-            for line in sub.text.lines().skip(1) {
-                t += line;
-                t += "\n";
-            }
-            t
-        };
-        let forward: Vec<(String, String)> = logic.complements.iter().map(|c| (c.pin.clone(), c.of.clone())).collect();
-        let backward: Vec<(String, String)> = logic.complements.iter().map(|c| (c.of.clone(), c.pin.clone())).collect();
+                for (d, o) in driven {
+                    t += &format!("e_comp_{d} {d} VGND VPWR {o} 1\n");
+                }
+                for line in sub.text.lines().skip(1) {
+                    t += line;
+                    t += "\n";
+                }
+                t
+            };
+        let forward: Vec<(String, String)> = logic
+            .complements
+            .iter()
+            .map(|c| (c.pin.clone(), c.of.clone()))
+            .collect();
+        let backward: Vec<(String, String)> = logic
+            .complements
+            .iter()
+            .map(|c| (c.of.clone(), c.pin.clone()))
+            .collect();
         let main = dir.join(format!("{}.charz.spice", self.view.name));
         std::fs::write(&main, wrap(&self.view.name, &forward))?;
         let comp = dir.join(format!("{}.complements.spice", self.view.name));
-        std::fs::write(&comp, wrap(&format!("{}__complements", self.view.name), &backward))?;
+        std::fs::write(
+            &comp,
+            wrap(&format!("{}__complements", self.view.name), &backward),
+        )?;
         self.charz_netlist = main;
         self.complement_netlist = Some(comp);
         Ok(())
@@ -165,13 +194,27 @@ impl PreparedCell {
         let mut inputs: Vec<String> = logic
             .inputs
             .iter()
-            .map(|p| logic.complements.iter().find(|c| &c.of == p).map_or(p.clone(), |c| c.pin.clone()))
+            .map(|p| {
+                logic
+                    .complements
+                    .iter()
+                    .find(|c| &c.of == p)
+                    .map_or(p.clone(), |c| c.pin.clone())
+            })
             .collect();
         inputs.sort();
         Some(CellSpec {
             name: format!("{}__complements", self.view.name),
             inputs,
-            outputs: self.view.outputs.iter().map(|o| OutputSpec { name: o.clone(), function: "0".into() }).collect(),
+            outputs: self
+                .view
+                .outputs
+                .iter()
+                .map(|o| OutputSpec {
+                    name: o.clone(),
+                    function: "0".into(),
+                })
+                .collect(),
             netlist,
             supplies: SupplyPins::default(),
             area: self.area_um2(),
@@ -192,7 +235,11 @@ impl PreparedCell {
                 .iter()
                 .map(|o| OutputSpec {
                     name: o.name.clone(),
-                    function: if o.three_state.is_some() { "0".into() } else { o.function.clone() },
+                    function: if o.three_state.is_some() {
+                        "0".into()
+                    } else {
+                        o.function.clone()
+                    },
                 })
                 .collect(),
             netlist: self.charz_netlist.clone(),
@@ -206,7 +253,10 @@ impl PreparedCell {
 pub fn prepare(view: CellView, build_root: &Path) -> Result<PreparedCell> {
     let start = std::time::Instant::now();
     let out = build_root.join("cells").join(&view.short);
-    let built = view.sources.build().with_context(|| format!("building {}", view.short))?;
+    let built = view
+        .sources
+        .build()
+        .with_context(|| format!("building {}", view.short))?;
     built.write_views(&view.short, &out)?;
     let gds = out.join(format!("{}.gds", view.short));
     let lef = out.join(format!("{}.lef", view.short));
@@ -274,7 +324,10 @@ pub fn canonical_netlist(text: &str, name: &str) -> Result<String> {
 
 /// `SIZE w BY h` of the first macro in LEF text, um.
 pub fn lef_size(lef: &str) -> Option<(f64, f64)> {
-    let line = lef.lines().map(str::trim).find(|l| l.starts_with("SIZE "))?;
+    let line = lef
+        .lines()
+        .map(str::trim)
+        .find(|l| l.starts_with("SIZE "))?;
     let words: Vec<&str> = line.trim_end_matches(';').split_whitespace().collect();
     Some((words.get(1)?.parse().ok()?, words.get(3)?.parse().ok()?))
 }
@@ -286,7 +339,11 @@ pub fn cells_with_lef(cells_root: &Path) -> Vec<PathBuf> {
         .map(|rd| {
             rd.filter_map(|e| e.ok().map(|e| e.path()))
                 .filter(|p| {
-                    let short = p.file_name().unwrap_or_default().to_string_lossy().into_owned();
+                    let short = p
+                        .file_name()
+                        .unwrap_or_default()
+                        .to_string_lossy()
+                        .into_owned();
                     p.join(format!("{short}.lef")).is_file()
                 })
                 .collect()

@@ -2,8 +2,8 @@
 //! generated from measured numbers only: the committed libraries (tt and ss datasheet
 //! corners), the pass-gate reports, and the kit's own Liberty files for the nearest kit cell.
 use super::cell::{CellView, PreparedCell};
-use super::passgate::{self, PassGateReport};
 use super::datasheet_corners;
+use super::passgate::{self, PassGateReport};
 use crate::charz::corner::Corner;
 use crate::charz::liberty_reader::{timing_table, Group};
 use crate::charz::table::Table;
@@ -27,43 +27,65 @@ pub struct DatasheetArgs {
     pub build: PathBuf,
 }
 
-/// The kit cell we compare with and how its pins map to ours.
+/// The kit cells we compare with and how their arcs map to ours.
 #[derive(Debug, Clone, PartialEq)]
 pub struct KitPeer {
-    pub cell: &'static str,
-    /// (our output, our input, kit output, kit input)
-    pub arcs: Vec<(&'static str, &'static str, &'static str, &'static str)>,
+    /// (our output, our input, kit cell, kit output, kit input)
+    pub arcs: Vec<(
+        &'static str,
+        &'static str,
+        &'static str,
+        &'static str,
+        &'static str,
+    )>,
     pub why: &'static str,
 }
 
-/// The nearest kit cell for each of our cells (by function), if any.
+impl KitPeer {
+    /// The kit cells named, in first-use order.
+    pub fn cells(&self) -> Vec<&'static str> {
+        let mut out: Vec<&'static str> = Vec::new();
+        for a in &self.arcs {
+            if !out.contains(&a.2) {
+                out.push(a.2);
+            }
+        }
+        out
+    }
+}
+
+/// The nearest kit cells for each of our cells (by function), if any.
 pub fn kit_peer(short: &str) -> Option<KitPeer> {
-    let p = |cell, arcs, why| Some(KitPeer { cell, arcs, why });
+    let p = |arcs, why| Some(KitPeer { arcs, why });
     match short {
         "tg_1" => p(
-            "sky130_fd_sc_hd__ebufn_1",
-            vec![("Y", "A", "Z", "A")],
+            vec![("Y", "A", "sky130_fd_sc_hd__ebufn_1", "Z", "A")],
             "the kit has no transmission gate; its nearest three-state path is the enabled buffer ebufn_1 A->Z",
         ),
         "mux2i_1" => p(
-            "sky130_fd_sc_hd__mux2i_1",
-            vec![("Y", "A0", "Y", "A0"), ("Y", "A1", "Y", "A1"), ("Y", "S", "Y", "S")],
+            vec![
+                ("Y", "A0", "sky130_fd_sc_hd__mux2i_1", "Y", "A0"),
+                ("Y", "A1", "sky130_fd_sc_hd__mux2i_1", "Y", "A1"),
+                ("Y", "S", "sky130_fd_sc_hd__mux2i_1", "Y", "S"),
+            ],
             "same function",
         ),
         "xnx2_1" => p(
-            "sky130_fd_sc_hd__xor2_1",
-            vec![("X", "A", "X", "A"), ("X", "B", "X", "B")],
-            "X = A xor B (the kit has no dual-rail XOR/XNOR; xnor2_1 would match XN)",
+            vec![
+                ("X", "A", "sky130_fd_sc_hd__xor2_1", "X", "A"),
+                ("X", "B", "sky130_fd_sc_hd__xor2_1", "X", "B"),
+                ("XN", "A", "sky130_fd_sc_hd__xnor2_1", "Y", "A"),
+                ("XN", "B", "sky130_fd_sc_hd__xnor2_1", "Y", "B"),
+            ],
+            "X against xor2_1, XN against xnor2_1 (the kit has no dual-rail XOR/XNOR)",
         ),
         "cplsum_1" => p(
-            "sky130_fd_sc_hd__xor2_1",
-            vec![("S", "H", "X", "A"), ("S", "CIN", "X", "B")],
+            vec![("S", "H", "sky130_fd_sc_hd__xor2_1", "X", "A"), ("S", "CIN", "sky130_fd_sc_hd__xor2_1", "X", "B")],
             "S = H xor CIN",
         ),
         "tgmaj_1" => p(
-            "sky130_fd_sc_hd__maj3_1",
-            vec![("COUT", "A", "X", "A"), ("COUT", "CIN", "X", "C")],
-            "carry = majority(A, B, CIN)",
+            vec![("COUT", "A", "sky130_fd_sc_hd__maj3_1", "X", "A"), ("COUT", "CIN", "sky130_fd_sc_hd__maj3_1", "X", "C")],
+            "carry = majority(A, B, CIN); H has no kit counterpart",
         ),
         _ => None,
     }
@@ -76,7 +98,12 @@ pub fn kit_library(corner: &Corner) -> Option<(String, PathBuf)> {
     let mut best: Option<(f64, String, PathBuf)> = None;
     for e in std::fs::read_dir(&dir).ok()?.flatten() {
         let file = e.file_name().to_string_lossy().into_owned();
-        let Some(name) = file.strip_prefix("sky130_fd_sc_hd__").and_then(|f| f.strip_suffix(".lib")) else { continue };
+        let Some(name) = file
+            .strip_prefix("sky130_fd_sc_hd__")
+            .and_then(|f| f.strip_suffix(".lib"))
+        else {
+            continue;
+        };
         let parts: Vec<&str> = name.split('_').collect();
         if parts.len() != 3 || parts[0] != corner.process.name() || parts[2] != volts {
             continue;
@@ -96,9 +123,12 @@ pub fn kit_library(corner: &Corner) -> Option<(String, PathBuf)> {
 
 /// One cell group of a Liberty file, parsed alone (the kit's files are 13 MB).
 pub fn read_cell(library: &Path, cell: &str) -> Result<Group> {
-    let text = std::fs::read_to_string(library).with_context(|| format!("reading {}", library.display()))?;
+    let text = std::fs::read_to_string(library)
+        .with_context(|| format!("reading {}", library.display()))?;
     let key = format!("cell (\"{cell}\")");
-    let start = text.find(&key).with_context(|| format!("no cell {cell} in {}", library.display()))?;
+    let start = text
+        .find(&key)
+        .with_context(|| format!("no cell {cell} in {}", library.display()))?;
     let mut depth = 0usize;
     let mut end = None;
     for (i, ch) in text[start..].char_indices() {
@@ -120,7 +150,13 @@ pub fn read_cell(library: &Path, cell: &str) -> Result<Group> {
 }
 
 /// Internal-power table `kind` (`rise_power`, `fall_power`) of `input`->`output` in a library group.
-pub fn power_table(lib: &Group, cell: &str, output: &str, input: &str, kind: &str) -> Result<Table> {
+pub fn power_table(
+    lib: &Group,
+    cell: &str,
+    output: &str,
+    input: &str,
+    kind: &str,
+) -> Result<Table> {
     let pin = lib
         .named("cell", cell)
         .next()
@@ -134,6 +170,9 @@ pub fn power_table(lib: &Group, cell: &str, output: &str, input: &str, kind: &st
     group.as_table()
 }
 
+/// A kit library's name and its peer cells, each parsed alone.
+type KitLibrary = (String, Vec<(&'static str, Group)>);
+
 /// Delay, transition and energy of one arc at one point: (rise, fall) each.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct ArcNumbers {
@@ -143,9 +182,20 @@ pub struct ArcNumbers {
 }
 
 /// The numbers of `input`->`output` of `cell` in `lib` at (`slew`, `load`).
-pub fn arc_numbers(lib: &Group, cell: &str, output: &str, input: &str, slew: f64, load: f64) -> Result<ArcNumbers> {
-    let t = |kind: &str| -> Result<f64> { Ok(timing_table(lib, cell, output, input, kind)?.interpolate(slew, load)) };
-    let e = |kind: &str| -> Result<f64> { Ok(power_table(lib, cell, output, input, kind)?.interpolate(slew, load)) };
+pub fn arc_numbers(
+    lib: &Group,
+    cell: &str,
+    output: &str,
+    input: &str,
+    slew: f64,
+    load: f64,
+) -> Result<ArcNumbers> {
+    let t = |kind: &str| -> Result<f64> {
+        Ok(timing_table(lib, cell, output, input, kind)?.interpolate(slew, load))
+    };
+    let e = |kind: &str| -> Result<f64> {
+        Ok(power_table(lib, cell, output, input, kind)?.interpolate(slew, load))
+    };
     Ok(ArcNumbers {
         delay: (t("cell_rise")?, t("cell_fall")?),
         transition: (t("rise_transition")?, t("fall_transition")?),
@@ -172,9 +222,14 @@ fn model_description(view: &CellView) -> String {
                 .next()
                 .and_then(|l| l.strip_prefix("//"))
                 .map(|l| {
-                    let d = l.trim().trim_start_matches(&format!("{}:", view.name)).trim();
+                    let d = l
+                        .trim()
+                        .trim_start_matches(&format!("{}:", view.name))
+                        .trim();
                     let mut c = d.chars();
-                    c.next().map_or(String::new(), |f| f.to_uppercase().collect::<String>() + c.as_str())
+                    c.next().map_or(String::new(), |f| {
+                        f.to_uppercase().collect::<String>() + c.as_str()
+                    })
                 })
         })
         .unwrap_or_default()
@@ -182,28 +237,9 @@ fn model_description(view: &CellView) -> String {
 
 /// Render the layout to `cells/<cell>/<cell>.png`, [`PNG_WIDTH_PX`] wide.
 pub fn write_png(cell: &PreparedCell) -> Result<PathBuf> {
-    let big = cell.gds.with_extension("render.png");
-    crate::signoff::render_png(&cell.gds, &cell.view.name, &[], &big)?;
     let out = cell.view.sources.view("png");
-    let run = crate::tool::run(
-        "convert",
-        &[
-            &big.to_string_lossy(),
-            "-resize",
-            &format!("{PNG_WIDTH_PX}x"),
-            "-strip",
-            "-colors",
-            "64",
-            "-define",
-            "png:exclude-chunks=date,time",
-            &std::fs::canonicalize(out.parent().unwrap_or(Path::new(".")))?.join(out.file_name().unwrap_or_default()).to_string_lossy(),
-        ],
-        Path::new("."),
-        std::time::Duration::from_secs(60),
-    )?;
-    if run.status != Some(0) {
-        bail!("convert failed: {}", run.text());
-    }
+    let out = std::fs::canonicalize(out.parent().unwrap_or(Path::new(".")))?.join(out.file_name().unwrap_or_default());
+    crate::signoff::render_png(&cell.gds, &cell.view.name, &[], &out, PNG_WIDTH_PX)?;
     Ok(out)
 }
 
@@ -225,15 +261,28 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
         .map(|c| read_cell(&lib_dir.join(c.library_file_name()), &view.name))
         .collect::<Result<_>>()?;
     let peer = kit_peer(&view.short);
-    let kit: Vec<Option<(String, Group)>> = corners
+    let (slew, load) = passgate::datasheet_point();
+    // Per corner: the kit library's name and its peer cells, each parsed alone.
+    let kit: Vec<Option<KitLibrary>> = corners
         .iter()
         .map(|c| {
             let (name, path) = kit_library(c)?;
-            let g = read_cell(&path, peer.as_ref()?.cell).ok()?;
-            Some((name, g))
+            let groups = peer
+                .as_ref()?
+                .cells()
+                .into_iter()
+                .filter_map(|k| Some((k, read_cell(&path, k).ok()?)))
+                .collect();
+            Some((name, groups))
         })
         .collect();
-    let (slew, load) = passgate::datasheet_point();
+    let kit_arc = |k: usize, out: &str, inp: &str| -> Option<ArcNumbers> {
+        let p = peer.as_ref()?;
+        let (_, _, cell, ko, ki) = p.arcs.iter().find(|a| a.0 == out && a.1 == inp)?;
+        let (_, groups) = kit[k].as_ref()?;
+        let (_, g) = groups.iter().find(|g| g.0 == *cell)?;
+        arc_numbers(g, cell, ko, ki, slew, load).ok()
+    };
     let mut t = String::new();
     writeln!(t, "# {}\n", view.name)?;
     writeln!(t, "<!-- generated by `gatelabs datasheet` / `gatelabs characterize` from {} and the kit's Liberty files; do not edit -->\n", lib_dir.display())?;
@@ -241,10 +290,18 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
     if !desc.is_empty() {
         writeln!(t, "{desc}\n")?;
     }
-    writeln!(t, "**Function** (read from `{}.v` by simulating every input vector):", view.short)?;
+    writeln!(
+        t,
+        "**Function** (read from `{}.v` by simulating every input vector):",
+        view.short
+    )?;
     for o in &view.logic.outputs {
         match &o.three_state {
-            Some(ts) => writeln!(t, "`{} = {}`, high impedance when `{ts}`.", o.name, o.function)?,
+            Some(ts) => writeln!(
+                t,
+                "`{} = {}`, high impedance when `{ts}`.",
+                o.name, o.function
+            )?,
             None => writeln!(t, "`{} = {}`.", o.name, o.function)?,
         }
     }
@@ -266,10 +323,19 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
     )?;
     writeln!(t, "![layout of {}]({}.png)\n", view.name, view.short)?;
     // Pins.
-    writeln!(t, "| Pin | Direction | Cap {} (pF) | Cap {} (pF) |", corners[0].name(), corners[1].name())?;
+    writeln!(
+        t,
+        "| Pin | Direction | Cap {} (pF) | Cap {} (pF) |",
+        corners[0].name(),
+        corners[1].name()
+    )?;
     writeln!(t, "|---|---|---|---|")?;
     for pin in view.inputs.iter().chain(&view.outputs) {
-        let dir = if view.inputs.contains(pin) { "input" } else { "output" };
+        let dir = if view.inputs.contains(pin) {
+            "input"
+        } else {
+            "output"
+        };
         let cap = |g: &Group| -> String {
             g.named("cell", &view.name)
                 .next()
@@ -278,7 +344,12 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
                 .and_then(|v| v.parse::<f64>().ok())
                 .map_or("-".into(), |v| format!("{v:.5}"))
         };
-        writeln!(t, "| {pin} | {dir} | {} | {} |", cap(&libs[0]), cap(&libs[1]))?;
+        writeln!(
+            t,
+            "| {pin} | {dir} | {} | {} |",
+            cap(&libs[0]),
+            cap(&libs[1])
+        )?;
     }
     let leak = |g: &Group| -> String {
         g.named("cell", &view.name)
@@ -287,28 +358,50 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
             .and_then(|v| v.parse::<f64>().ok())
             .map_or("-".into(), |v| format!("{v:.4}"))
     };
-    writeln!(t, "\nLeakage (average over input states): {} nW at {}, {} nW at {}.\n", leak(&libs[0]), corners[0].name(), leak(&libs[1]), corners[1].name())?;
-    let point = format!("input slew {slew} ns, output load {load} pF (the middle point of the 7x7 tables)");
-    let kit_names = |k: &Vec<Option<(String, Group)>>| -> String {
-        k.iter().map(|x| x.as_ref().map_or("-".to_string(), |(n, _)| n.clone())).collect::<Vec<_>>().join(" and ")
+    writeln!(
+        t,
+        "\nLeakage (average over input states): {} nW at {}, {} nW at {}.\n",
+        leak(&libs[0]),
+        corners[0].name(),
+        leak(&libs[1]),
+        corners[1].name()
+    )?;
+    let point =
+        format!("input slew {slew} ns, output load {load} pF (the middle point of the 7x7 tables)");
+    let kit_names = kit
+        .iter()
+        .map(|x| x.as_ref().map_or("-".to_string(), |(n, _)| n.clone()))
+        .collect::<Vec<_>>()
+        .join(" and ");
+    let kit_cells = |p: &KitPeer| {
+        p.cells()
+            .iter()
+            .map(|c| format!("`{c}`"))
+            .collect::<Vec<_>>()
+            .join(", ")
     };
     if view.logic.is_plain() {
         writeln!(t, "**Timing** at {point}; rise / fall; delay and transition in ns, internal energy in pJ.")?;
         if let Some(p) = &peer {
-            writeln!(t, "Kit: `{}` ({}) from its Liberty at {}, same point.\n", p.cell, p.why, kit_names(&kit))?;
+            writeln!(
+                t,
+                "Kit: {} ({}) from its Liberty at {kit_names}, same point.\n",
+                kit_cells(p),
+                p.why
+            )?;
         }
         writeln!(t, "| Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |")?;
         writeln!(t, "|---|---|---|---|---|---|---|---|")?;
         for o in &view.outputs {
             for i in &view.inputs {
                 for (k, corner) in corners.iter().enumerate() {
-                    let Ok(ours) = arc_numbers(&libs[k], &view.name, o, i, slew, load) else { continue };
-                    let theirs = peer.as_ref().and_then(|p| {
-                        let (_, _, ko, ki) = p.arcs.iter().find(|a| a.0 == o && a.1 == i)?;
-                        let (_, g) = kit[k].as_ref()?;
-                        arc_numbers(g, p.cell, ko, ki, slew, load).ok()
+                    let Ok(ours) = arc_numbers(&libs[k], &view.name, o, i, slew, load) else {
+                        continue;
+                    };
+                    let theirs = kit_arc(k, o, i);
+                    let (kd, kt, ke) = theirs.map_or(("-".into(), "-".into(), "-".into()), |n| {
+                        (pair(n.delay), pair(n.transition), energy(n.energy))
                     });
-                    let (kd, kt, ke) = theirs.map_or(("-".into(), "-".into(), "-".into()), |n| (pair(n.delay), pair(n.transition), energy(n.energy)));
                     writeln!(
                         t,
                         "| {i}->{o} | {} | {} | {} | {} | {kd} | {kt} | {ke} |",
@@ -320,8 +413,16 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
                 }
             }
         }
+        writeln!(
+            t,
+            "\nEnergy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); \
+             a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver."
+        )?;
     } else {
-        let reports: Vec<Vec<PassGateReport>> = corners.iter().map(|c| passgate::read_reports(lib_dir, c)).collect::<Result<_>>()?;
+        let reports: Vec<Vec<PassGateReport>> = corners
+            .iter()
+            .map(|c| passgate::read_reports(lib_dir, c))
+            .collect::<Result<_>>()?;
         writeln!(
             t,
             "**No NLDM arcs.** The output is not driven on every input vector (it floats when disabled), so it has no plain \
@@ -331,18 +432,21 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
              10 uA test current, and pass delay, transition and output levels at {point}.\n"
         )?;
         if let Some(p) = &peer {
-            writeln!(t, "Kit: `{}` ({}) from its Liberty at {}, same point.\n", p.cell, p.why, kit_names(&kit))?;
+            writeln!(
+                t,
+                "Kit: {} ({}) from its Liberty at {kit_names}, same point.\n",
+                kit_cells(p),
+                p.why
+            )?;
         }
         writeln!(t, "| Path | Corner | R_on at 0 / VDD/2 / VDD (kohm) | Delay | Transition | Levels passed (V) | Kit delay | Kit transition |")?;
         writeln!(t, "|---|---|---|---|---|---|---|---|")?;
         for (k, corner) in corners.iter().enumerate() {
             for r in reports[k].iter().filter(|r| r.cell == view.name) {
-                let theirs = peer.as_ref().and_then(|p| {
-                    let (_, _, ko, ki) = p.arcs.iter().find(|a| a.0 == r.path.output && a.1 == r.path.input)?;
-                    let (_, g) = kit[k].as_ref()?;
-                    arc_numbers(g, p.cell, ko, ki, slew, load).ok()
+                let theirs = kit_arc(k, &r.path.output, &r.path.input);
+                let (kd, kt) = theirs.map_or(("-".into(), "-".into()), |n| {
+                    (pair(n.delay), pair(n.transition))
                 });
-                let (kd, kt) = theirs.map_or(("-".into(), "-".into()), |n| (pair(n.delay), pair(n.transition)));
                 writeln!(
                     t,
                     "| {}->{} ({}) | {} | {} | {} | {} | {:.3} / {:.3} | {kd} | {kt} |",
@@ -350,7 +454,11 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
                     r.path.output,
                     r.path.enable_text(),
                     corner.name(),
-                    r.r_on_kohm.iter().map(|x| format!("{:.2}", x.1)).collect::<Vec<_>>().join(" / "),
+                    r.r_on_kohm
+                        .iter()
+                        .map(|x| format!("{:.2}", x.1))
+                        .collect::<Vec<_>>()
+                        .join(" / "),
                     pair((r.delay_rise_ns, r.delay_fall_ns)),
                     pair((r.transition_rise_ns, r.transition_fall_ns)),
                     r.level_high_v,
@@ -364,12 +472,27 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
 
 /// The `datasheet` command: build each cell (for its picture) and write its datasheet.
 pub fn run_command(args: &DatasheetArgs) -> Result<()> {
+    let mut failed = Vec::new();
     for dir in &args.cells {
+        if let Err(e) = one(dir, args) {
+            eprintln!("error: datasheet of {}: {e:#}", dir.display());
+            failed.push(dir.display().to_string());
+        }
+    }
+    if !failed.is_empty() {
+        bail!("no datasheet for {}", failed.join(", "));
+    }
+    Ok(())
+}
+
+fn one(dir: &Path, args: &DatasheetArgs) -> Result<()> {
+    {
         let view = CellView::load(dir, &args.build.join("views"))?;
         let out = args.build.join("cells").join(&view.short);
         view.sources.build()?.write_views(&view.short, &out)?;
         let lef = out.join(format!("{}.lef", view.short));
-        let (width_um, height_um) = super::cell::lef_size(&std::fs::read_to_string(&lef)?).context("no SIZE in LEF")?;
+        let (width_um, height_um) =
+            super::cell::lef_size(&std::fs::read_to_string(&lef)?).context("no SIZE in LEF")?;
         let cell = PreparedCell {
             gds: out.join(format!("{}.gds", view.short)),
             pex_spice: PathBuf::new(),

@@ -52,7 +52,9 @@ pub struct CellLogic {
 impl CellLogic {
     /// True when `state` (over all pins) respects every complement.
     pub fn legal(&self, state: &crate::charz::function::InputState) -> bool {
-        self.complements.iter().all(|c| state.get(&c.pin) != state.get(&c.of))
+        self.complements
+            .iter()
+            .all(|c| state.get(&c.pin) != state.get(&c.of))
     }
 
     /// True when every output is a plain Boolean function (no `z` anywhere).
@@ -69,14 +71,18 @@ impl CellLogic {
 pub fn complements(text: &str) -> Vec<Complement> {
     let key = "must be the complement of";
     let word = |s: &str, last: bool| -> Option<String> {
-        let mut ws = s.split(|c: char| !(c.is_alphanumeric() || c == '_')).filter(|w| !w.is_empty());
-        let w = if last { ws.last() } else { ws.next() };
+        let mut ws = s
+            .split(|c: char| !(c.is_alphanumeric() || c == '_'))
+            .filter(|w| !w.is_empty());
+        let w = if last { ws.next_back() } else { ws.next() };
         w.map(str::to_string)
     };
     let mut out = Vec::new();
     for line in text.lines().filter_map(|l| l.trim().strip_prefix("//")) {
         if let Some(i) = line.find(key) {
-            if let (Some(pin), Some(of)) = (word(&line[..i], true), word(&line[i + key.len()..], false)) {
+            if let (Some(pin), Some(of)) =
+                (word(&line[..i], true), word(&line[i + key.len()..], false))
+            {
                 out.push(Complement { pin, of });
             }
         }
@@ -98,7 +104,11 @@ pub fn from_verilog(
     }
     let n = inputs.len();
     let mut tb = String::new();
-    writeln!(tb, "`timescale 1ns / 1ps\nmodule gatelabs_truth;\n    reg [{}:0] in;", n - 1)?;
+    writeln!(
+        tb,
+        "`timescale 1ns / 1ps\nmodule gatelabs_truth;\n    reg [{}:0] in;",
+        n - 1
+    )?;
     for o in outputs {
         writeln!(tb, "    wire out_{o};")?;
     }
@@ -108,68 +118,116 @@ pub fn from_verilog(
         .map(|(i, p)| format!(".{p}(in[{}])", n - 1 - i))
         .collect();
     conns.extend(outputs.iter().map(|o| format!(".{o}(out_{o})")));
-    writeln!(tb, "    {module} dut ({});\n    integer i;", conns.join(", "))?;
+    writeln!(
+        tb,
+        "    {module} dut ({});\n    integer i;",
+        conns.join(", ")
+    )?;
     let formats = vec!["%b"; outputs.len()].join(" ");
     let outs: Vec<String> = outputs.iter().map(|o| format!("out_{o}")).collect();
-    writeln!(tb, "    initial begin\n        for (i = 0; i < {}; i = i + 1) begin", 1u64 << n)?;
+    writeln!(
+        tb,
+        "    initial begin\n        for (i = 0; i < {}; i = i + 1) begin",
+        1u64 << n
+    )?;
     writeln!(tb, "            in = i;\n            #100;\n            $display(\"@@ %b {formats}\", in, {});", outs.join(", "))?;
     writeln!(tb, "        end\n        $finish;\n    end\nendmodule")?;
     std::fs::create_dir_all(work_dir)?;
     std::fs::write(work_dir.join("truth_tb.v"), tb)?;
-    let model_abs = std::fs::canonicalize(model).with_context(|| format!("no model {}", model.display()))?;
+    let model_abs =
+        std::fs::canonicalize(model).with_context(|| format!("no model {}", model.display()))?;
     let limit = Duration::from_secs(60);
     let compile = tool::run(
         "iverilog",
-        &["-gspecify", "-o", "truth.vvp", "truth_tb.v", &model_abs.to_string_lossy()],
+        &[
+            "-gspecify",
+            "-o",
+            "truth.vvp",
+            "truth_tb.v",
+            &model_abs.to_string_lossy(),
+        ],
         work_dir,
         limit,
     )?;
     if compile.status != Some(0) {
-        bail!("iverilog failed on {}:\n{}", model.display(), compile.text());
+        bail!(
+            "iverilog failed on {}:\n{}",
+            model.display(),
+            compile.text()
+        );
     }
     let sim = tool::run("vvp", &["-n", "truth.vvp"], work_dir, limit)?;
     let mut tables = vec![vec!['?'; 1 << n]; outputs.len()];
     let mut seen = 0;
     for line in sim.stdout.lines().filter_map(|l| l.strip_prefix("@@ ")) {
         let fields: Vec<&str> = line.split_whitespace().collect();
-        let code = usize::from_str_radix(fields[0], 2).with_context(|| format!("bad line {line:?}"))?;
+        let code =
+            usize::from_str_radix(fields[0], 2).with_context(|| format!("bad line {line:?}"))?;
         for (k, v) in fields[1..].iter().enumerate().take(outputs.len()) {
             tables[k][code] = v.chars().next().unwrap_or('?').to_ascii_lowercase();
         }
         seen += 1;
     }
     if seen != 1 << n {
-        bail!("vvp printed {seen} of {} vectors for {}:\n{}", 1 << n, model.display(), sim.text());
+        bail!(
+            "vvp printed {seen} of {} vectors for {}:\n{}",
+            1 << n,
+            model.display(),
+            sim.text()
+        );
     }
     let model_text = std::fs::read_to_string(model)?;
     let comps = complements(&model_text);
     for c in &comps {
         if !inputs.contains(&c.pin) || !inputs.contains(&c.of) || c.pin == c.of {
-            bail!("{}: complement {} of {} names a pin that is not an input", model.display(), c.pin, c.of);
+            bail!(
+                "{}: complement {} of {} names a pin that is not an input",
+                model.display(),
+                c.pin,
+                c.of
+            );
         }
     }
-    let independent: Vec<String> = inputs.iter().filter(|p| !comps.iter().any(|c| &c.pin == *p)).cloned().collect();
+    let independent: Vec<String> = inputs
+        .iter()
+        .filter(|p| !comps.iter().any(|c| &c.pin == *p))
+        .cloned()
+        .collect();
     let m = independent.len();
     // Full vector code of each independent vector: complement pins take the inverse of their pin.
     let full_code = |code: usize| -> usize {
         let value = |pin: &str| -> bool {
             match comps.iter().find(|c| c.pin == pin) {
                 Some(c) => {
-                    let k = independent.iter().position(|p| *p == c.of).expect("checked above");
+                    let k = independent
+                        .iter()
+                        .position(|p| *p == c.of)
+                        .expect("checked above");
                     code >> (m - 1 - k) & 1 == 0
                 }
                 None => {
-                    let k = independent.iter().position(|p| p == pin).expect("independent");
+                    let k = independent
+                        .iter()
+                        .position(|p| p == pin)
+                        .expect("independent");
                     code >> (m - 1 - k) & 1 == 1
                 }
             }
         };
         inputs.iter().fold(0, |acc, p| acc << 1 | value(p) as usize)
     };
-    let tables: Vec<Vec<char>> = tables.iter().map(|t| (0..1 << m).map(|c| t[full_code(c)]).collect()).collect();
+    let tables: Vec<Vec<char>> = tables
+        .iter()
+        .map(|t| (0..1 << m).map(|c| t[full_code(c)]).collect())
+        .collect();
     let inputs = &independent;
     let n = m;
-    let mut logic = CellLogic { pins: logic_pins(model, inputs, &comps), complements: comps.clone(), inputs: inputs.to_vec(), outputs: Vec::new() };
+    let mut logic = CellLogic {
+        pins: logic_pins(model, inputs, &comps),
+        complements: comps.clone(),
+        inputs: inputs.to_vec(),
+        outputs: Vec::new(),
+    };
     for (name, table) in outputs.iter().zip(tables) {
         let mut ones = Vec::new();
         let mut zs = Vec::new();
@@ -187,13 +245,22 @@ pub fn from_verilog(
         let function = sum_of_products(inputs, &ones, &zs);
         let all_z: Vec<usize> = zs.clone();
         let three_state = (!zs.is_empty()).then(|| sum_of_products(inputs, &all_z, &[]));
-        logic.outputs.push(OutputLogic { name: name.clone(), function, three_state, truth_table: table });
+        logic.outputs.push(OutputLogic {
+            name: name.clone(),
+            function,
+            three_state,
+            truth_table: table,
+        });
     }
     Ok(logic)
 }
 
 fn logic_pins(_model: &Path, independent: &[String], comps: &[Complement]) -> Vec<String> {
-    let mut pins: Vec<String> = independent.iter().cloned().chain(comps.iter().map(|c| c.pin.clone())).collect();
+    let mut pins: Vec<String> = independent
+        .iter()
+        .cloned()
+        .chain(comps.iter().map(|c| c.pin.clone()))
+        .collect();
     pins.sort();
     pins
 }
@@ -282,7 +349,17 @@ pub fn sum_of_products(pins: &[String], ones: &[usize], dont_cares: &[usize]) ->
     if products.len() == 1 {
         products[0].clone()
     } else {
-        products.iter().map(|p| if p.contains('&') { format!("({p})") } else { p.clone() }).collect::<Vec<_>>().join("|")
+        products
+            .iter()
+            .map(|p| {
+                if p.contains('&') {
+                    format!("({p})")
+                } else {
+                    p.clone()
+                }
+            })
+            .collect::<Vec<_>>()
+            .join("|")
     }
 }
 
@@ -316,11 +393,18 @@ mod tests {
     fn sum_of_products_is_readable() {
         let p = pins(&["A0", "A1", "S"]);
         // Y = !(S ? A1 : A0): codes A0 A1 S.
-        let ones: Vec<usize> = (0..8).filter(|c| { let (a0, a1, s) = (c >> 2 & 1, c >> 1 & 1, c & 1); (if s == 1 { a1 } else { a0 }) == 0 }).collect();
+        let ones: Vec<usize> = (0..8)
+            .filter(|c| {
+                let (a0, a1, s) = (c >> 2 & 1, c >> 1 & 1, c & 1);
+                (if s == 1 { a1 } else { a0 }) == 0
+            })
+            .collect();
         assert_eq!(sum_of_products(&p, &ones, &[]), "(!A0&!S)|(!A1&S)");
         // tg: Y = A where EN&!EN_B, else don't care.
         let p = pins(&["A", "EN", "EN_B"]);
-        let z: Vec<usize> = (0..8).filter(|c| !(c >> 1 & 1 == 1 && c & 1 == 0)).collect();
+        let z: Vec<usize> = (0..8)
+            .filter(|c| !(c >> 1 & 1 == 1 && c & 1 == 0))
+            .collect();
         assert_eq!(sum_of_products(&p, &[6], &z), "A");
         assert_eq!(sum_of_products(&p, &z, &[]), "!EN|EN_B");
         assert_eq!(sum_of_products(&p, &[], &[]), "0");

@@ -53,7 +53,10 @@ pub fn lef_pin_rects(lef: &str, macro_name: &str) -> Result<Vec<LefRect>> {
                 let v: Vec<f64> = rest
                     .iter()
                     .take(4)
-                    .map(|s| s.parse::<f64>().with_context(|| format!("bad RECT line {line:?}")))
+                    .map(|s| {
+                        s.parse::<f64>()
+                            .with_context(|| format!("bad RECT line {line:?}"))
+                    })
                     .collect::<Result<_>>()?;
                 if v.len() != 4 {
                     bail!("bad RECT line {line:?}");
@@ -62,7 +65,12 @@ pub fn lef_pin_rects(lef: &str, macro_name: &str) -> Result<Vec<LefRect>> {
                 out.push(LefRect {
                     pin: pin.clone().unwrap_or_default(),
                     layer: layer.clone(),
-                    rect: (nm(v[0].min(v[2])), nm(v[1].min(v[3])), nm(v[0].max(v[2])), nm(v[1].max(v[3]))),
+                    rect: (
+                        nm(v[0].min(v[2])),
+                        nm(v[1].min(v[3])),
+                        nm(v[0].max(v[2])),
+                        nm(v[1].max(v[3])),
+                    ),
                 });
             }
             _ => {}
@@ -80,7 +88,10 @@ pub struct NetShapes {
     pub by_layer: BTreeMap<String, Vec<(Box2, Option<String>)>>,
 }
 
-const LAYERS: [(&str, (i16, i16), Option<(i16, i16)>); 3] = [
+/// (name, drawing layer/datatype, label layer/datatype)
+type LayerSpec = (&'static str, (i16, i16), Option<(i16, i16)>);
+
+const LAYERS: [LayerSpec; 3] = [
     ("li1", (67, 20), Some((67, 5))),
     ("mcon", (67, 44), None),
     ("met1", (68, 20), Some((68, 5))),
@@ -100,9 +111,14 @@ fn find(parent: &mut [usize], mut i: usize) -> usize {
 
 /// Read li1/mcon/met1 shapes and labels of `top` in a GDS file and assign nets.
 pub fn gds_net_shapes(gds: &Path, top: &str) -> Result<NetShapes> {
-    let lib = gds21::GdsLibrary::load(gds).map_err(|e| anyhow::anyhow!("reading {}: {e:?}", gds.display()))?;
+    let lib = gds21::GdsLibrary::load(gds)
+        .map_err(|e| anyhow::anyhow!("reading {}: {e:?}", gds.display()))?;
     let scale = lib.units.db_unit() / 1e-9;
-    let s = lib.structs.iter().find(|s| s.name == top).with_context(|| format!("no cell {top} in {}", gds.display()))?;
+    let s = lib
+        .structs
+        .iter()
+        .find(|s| s.name == top)
+        .with_context(|| format!("no cell {top} in {}", gds.display()))?;
     let mut shapes: Vec<(usize, Box2)> = Vec::new(); // (layer index, rect)
     let mut labels: Vec<(usize, i64, i64, String)> = Vec::new();
     let nm = |v: i32| (v as f64 * scale).round() as i64;
@@ -119,14 +135,26 @@ pub fn gds_net_shapes(gds: &Path, top: &str) -> Result<NetShapes> {
                         v.len()
                     };
                     if distinct(&xs) != 2 || distinct(&ys) != 2 {
-                        bail!("{}: non-rectangular {} shape; only rectangles are supported", gds.display(), LAYERS[k].0);
+                        bail!(
+                            "{}: non-rectangular {} shape; only rectangles are supported",
+                            gds.display(),
+                            LAYERS[k].0
+                        );
                     }
-                    let r = (*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap());
+                    let r = (
+                        *xs.iter().min().unwrap(),
+                        *ys.iter().min().unwrap(),
+                        *xs.iter().max().unwrap(),
+                        *ys.iter().max().unwrap(),
+                    );
                     shapes.push((k, r));
                 }
             }
             gds21::GdsElement::GdsTextElem(t) => {
-                if let Some(k) = LAYERS.iter().position(|l| l.2 == Some((t.layer, t.texttype))) {
+                if let Some(k) = LAYERS
+                    .iter()
+                    .position(|l| l.2 == Some((t.layer, t.texttype)))
+                {
                     labels.push((k, nm(t.xy.x), nm(t.xy.y), t.string.clone()));
                 }
             }
@@ -152,24 +180,32 @@ pub fn gds_net_shapes(gds: &Path, top: &str) -> Result<NetShapes> {
     }
     let mut net_of_root: BTreeMap<usize, String> = BTreeMap::new();
     for (k, x, y, text) in &labels {
-        if let Some(i) = shapes.iter().position(|(l, r)| l == k && r.0 <= *x && *x <= r.2 && r.1 <= *y && *y <= r.3) {
+        if let Some(i) = shapes
+            .iter()
+            .position(|(l, r)| l == k && r.0 <= *x && *x <= r.2 && r.1 <= *y && *y <= r.3)
+        {
             let root = find(&mut parent, i);
             if let Some(other) = net_of_root.get(&root) {
                 if other != text {
-                    bail!("{}: labels {other} and {text} are on connected shapes (a short)", gds.display());
+                    bail!(
+                        "{}: labels {other} and {text} are on connected shapes (a short)",
+                        gds.display()
+                    );
                 }
             }
             net_of_root.insert(root, text.clone());
         }
     }
     let mut out = NetShapes::default();
-    for i in 0..shapes.len() {
-        let (k, r) = shapes[i];
+    for (i, &(k, r)) in shapes.iter().enumerate() {
         if k == mcon {
             continue;
         }
         let net = net_of_root.get(&find(&mut parent, i)).cloned();
-        out.by_layer.entry(LAYERS[k].0.to_string()).or_default().push((r, net));
+        out.by_layer
+            .entry(LAYERS[k].0.to_string())
+            .or_default()
+            .push((r, net));
     }
     Ok(out)
 }
@@ -179,8 +215,16 @@ pub fn covered(rect: &Box2, cover: &[Box2]) -> bool {
     let mut xs = vec![rect.0, rect.2];
     let mut ys = vec![rect.1, rect.3];
     for c in cover {
-        xs.extend([c.0, c.2].into_iter().filter(|x| rect.0 < *x && *x < rect.2));
-        ys.extend([c.1, c.3].into_iter().filter(|y| rect.1 < *y && *y < rect.3));
+        xs.extend(
+            [c.0, c.2]
+                .into_iter()
+                .filter(|x| rect.0 < *x && *x < rect.2),
+        );
+        ys.extend(
+            [c.1, c.3]
+                .into_iter()
+                .filter(|y| rect.1 < *y && *y < rect.3),
+        );
     }
     xs.sort();
     xs.dedup();
@@ -190,7 +234,10 @@ pub fn covered(rect: &Box2, cover: &[Box2]) -> bool {
         for wy in ys.windows(2) {
             // Twice the midpoint, to stay in integers.
             let (mx, my) = (wx[0] + wx[1], wy[0] + wy[1]);
-            if !cover.iter().any(|c| 2 * c.0 <= mx && mx <= 2 * c.2 && 2 * c.1 <= my && my <= 2 * c.3) {
+            if !cover
+                .iter()
+                .any(|c| 2 * c.0 <= mx && mx <= 2 * c.2 && 2 * c.1 <= my && my <= 2 * c.3)
+            {
                 return false;
             }
         }
@@ -200,24 +247,47 @@ pub fn covered(rect: &Box2, cover: &[Box2]) -> bool {
 
 /// Check every routing-layer pin rectangle of macro `top` in `lef` against `gds`.
 pub fn check(lef: &Path, gds: &Path, top: &str) -> Result<LefCheck> {
-    let text = std::fs::read_to_string(lef).with_context(|| format!("reading {}", lef.display()))?;
+    let text =
+        std::fs::read_to_string(lef).with_context(|| format!("reading {}", lef.display()))?;
     let rects = lef_pin_rects(&text, top)?;
     let shapes = gds_net_shapes(gds, top)?;
     let mut result = LefCheck::default();
-    let um = |r: &Box2| format!("({:.3} {:.3} {:.3} {:.3})", r.0 as f64 / 1e3, r.1 as f64 / 1e3, r.2 as f64 / 1e3, r.3 as f64 / 1e3);
+    let um = |r: &Box2| {
+        format!(
+            "({:.3} {:.3} {:.3} {:.3})",
+            r.0 as f64 / 1e3,
+            r.1 as f64 / 1e3,
+            r.2 as f64 / 1e3,
+            r.3 as f64 / 1e3
+        )
+    };
     for r in &rects {
-        let Some(layer_shapes) = shapes.by_layer.get(&r.layer).filter(|_| r.layer == "li1" || r.layer == "met1") else {
+        let Some(layer_shapes) = shapes
+            .by_layer
+            .get(&r.layer)
+            .filter(|_| r.layer == "li1" || r.layer == "met1")
+        else {
             result.rects_skipped += 1;
             continue;
         };
         result.rects_checked += 1;
-        let mine: Vec<Box2> = layer_shapes.iter().filter(|(_, n)| n.as_deref() == Some(r.pin.as_str())).map(|(b, _)| *b).collect();
+        let mine: Vec<Box2> = layer_shapes
+            .iter()
+            .filter(|(_, n)| n.as_deref() == Some(r.pin.as_str()))
+            .map(|(b, _)| *b)
+            .collect();
         if covered(&r.rect, &mine) {
             continue;
         }
         let others: Vec<String> = layer_shapes
             .iter()
-            .filter(|(b, n)| n.as_deref() != Some(r.pin.as_str()) && b.0 < r.rect.2 && r.rect.0 < b.2 && b.1 < r.rect.3 && r.rect.1 < b.3)
+            .filter(|(b, n)| {
+                n.as_deref() != Some(r.pin.as_str())
+                    && b.0 < r.rect.2
+                    && r.rect.0 < b.2
+                    && b.1 < r.rect.3
+                    && r.rect.1 < b.3
+            })
             .map(|(_, n)| n.clone().unwrap_or_else(|| "an unlabelled net".into()))
             .collect();
         let why = if others.is_empty() {
@@ -228,7 +298,12 @@ pub fn check(lef: &Path, gds: &Path, top: &str) -> Result<LefCheck> {
             o.dedup();
             format!("overlaps {} of {}", r.layer, o.join(", "))
         };
-        result.problems.push(format!("pin {} {} RECT {}: {why}", r.pin, r.layer, um(&r.rect)));
+        result.problems.push(format!(
+            "pin {} {} RECT {}: {why}",
+            r.pin,
+            r.layer,
+            um(&r.rect)
+        ));
     }
     Ok(result)
 }

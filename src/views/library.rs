@@ -7,6 +7,8 @@
 //! pins sorted by name and numbers printed with five significant digits, so a regenerated
 //! library compares equal to the committed one on the same machine; plus
 //! `<out>/gatelabs__<corner>.passgate.json` and, when tt and ss were characterized, the datasheets.
+//! A cell that does not build is skipped with a notice; a job that fails leaves its cell out of
+//! that corner's library only, with a notice, and the run ends with `INCOMPLETE`.
 use super::cell::{prepare, CellView, PreparedCell};
 use super::passgate::{self, PassGateReport};
 use crate::charz::corner::Corner;
@@ -14,7 +16,7 @@ use crate::charz::liberty::{write_library_with, PinOverride};
 use crate::charz::runner::{all_jobs, characterize_all, totals, JobOutcome};
 use crate::charz::table::TableSize;
 use crate::charz::{CellCharacterization, CharOptions};
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -56,7 +58,11 @@ pub fn selected_corners(args: &CharacterizeArgs) -> Result<Vec<Corner>> {
 
 /// Read, build and extract `dirs` in parallel, in the order given. With `skip_failures`,
 /// a cell that fails is left out with a printed notice; otherwise the first failure is returned.
-pub fn prepare_cells(dirs: &[PathBuf], build_root: &Path, skip_failures: bool) -> Result<Vec<PreparedCell>> {
+pub fn prepare_cells(
+    dirs: &[PathBuf],
+    build_root: &Path,
+    skip_failures: bool,
+) -> Result<Vec<PreparedCell>> {
     let work = build_root.join("views");
     let results: Vec<(PathBuf, Result<PreparedCell>)> = dirs
         .par_iter()
@@ -69,7 +75,10 @@ pub fn prepare_cells(dirs: &[PathBuf], build_root: &Path, skip_failures: bool) -
     for (dir, r) in results {
         match r {
             Ok(c) => {
-                eprintln!("prepared {} (build + extraction) in {:.2} s", c.view.short, c.seconds);
+                eprintln!(
+                    "prepared {} (build + extraction) in {:.2} s",
+                    c.view.short, c.seconds
+                );
                 cells.push(c)
             }
             Err(e) if skip_failures => {
@@ -91,7 +100,11 @@ pub struct Characterized {
 }
 
 /// Characterize `cells` at `corners` in parallel: charz jobs, then the pass-gate tests.
-pub fn characterize_cells(cells: &[PreparedCell], corners: &[Corner], options: &CharOptions) -> Result<Characterized> {
+pub fn characterize_cells(
+    cells: &[PreparedCell],
+    corners: &[Corner],
+    options: &CharOptions,
+) -> Result<Characterized> {
     let start = Instant::now();
     let mut specs: Vec<_> = cells.iter().map(PreparedCell::spec).collect();
     specs.extend(cells.iter().filter_map(PreparedCell::complement_spec));
@@ -122,18 +135,30 @@ pub fn characterize_cells(cells: &[PreparedCell], corners: &[Corner], options: &
         })
         .collect();
     let passgate: Vec<PassGateReport> = passgate.into_iter().collect::<Result<Vec<_>>>()?.concat();
-    Ok(Characterized { outcomes, passgate, seconds: start.elapsed().as_secs_f64() })
+    Ok(Characterized {
+        outcomes,
+        passgate,
+        seconds: start.elapsed().as_secs_f64(),
+    })
 }
 
 /// Fold the complement-pin jobs (`<cell>__complements`) into their cells' outcomes: their
 /// input capacitance for the complement pins, input pins sorted by name.
 fn merge_complements(cells: &[PreparedCell], all: Vec<JobOutcome>) -> Vec<JobOutcome> {
-    let (extra, mut main): (Vec<JobOutcome>, Vec<JobOutcome>) =
-        all.into_iter().partition(|o| o.cell.ends_with("__complements"));
+    let (extra, mut main): (Vec<JobOutcome>, Vec<JobOutcome>) = all
+        .into_iter()
+        .partition(|o| o.cell.ends_with("__complements"));
     for o in &mut main {
-        let Some(cell) = cells.iter().find(|c| c.view.name == o.cell) else { continue };
+        let Some(cell) = cells.iter().find(|c| c.view.name == o.cell) else {
+            continue;
+        };
         let name = format!("{}__complements", o.cell);
-        let Some(x) = extra.iter().find(|x| x.cell == name && x.corner == o.corner) else { continue };
+        let Some(x) = extra
+            .iter()
+            .find(|x| x.cell == name && x.corner == o.corner)
+        else {
+            continue;
+        };
         o.seconds += x.seconds;
         match (&mut o.result, &x.result) {
             (Ok(c), Ok(xc)) => {
@@ -148,16 +173,23 @@ fn merge_complements(cells: &[PreparedCell], all: Vec<JobOutcome>) -> Vec<JobOut
                 c.timing.elapsed_seconds += xc.timing.elapsed_seconds;
                 c.timing.simulations += xc.timing.simulations;
             }
-            (Ok(_), Err(e)) => o.result = Err(anyhow::anyhow!("complement pins of {}: {e:#}", o.cell)),
+            (Ok(_), Err(e)) => {
+                o.result = Err(anyhow::anyhow!("complement pins of {}: {e:#}", o.cell))
+            }
             _ => {}
         }
     }
     main
 }
 
-/// Write one library per corner (cells sorted by name) and one pass-gate report per corner.
-/// Fails if any job failed.
-pub fn write_outputs(out: &Path, cells: &[PreparedCell], corners: &[Corner], done: &Characterized) -> Result<Vec<PathBuf>> {
+/// Write one library per corner (cells sorted by name) and one pass-gate report per corner,
+/// from the outcomes of that corner. Fails if any of them failed.
+pub fn write_outputs(
+    out: &Path,
+    cells: &[PreparedCell],
+    corners: &[Corner],
+    done: &Characterized,
+) -> Result<Vec<PathBuf>> {
     let overrides: Vec<PinOverride> = cells.iter().flat_map(|c| c.view.pin_overrides()).collect();
     let mut written = Vec::new();
     for corner in corners {
@@ -180,7 +212,11 @@ pub fn write_outputs(out: &Path, cells: &[PreparedCell], corners: &[Corner], don
 
 /// Characterization options for production libraries under `build_root`.
 pub fn production_options(build_root: &Path, quick: bool) -> CharOptions {
-    let size = if quick { TableSize::Reduced3x3 } else { TableSize::Production7x7 };
+    let size = if quick {
+        TableSize::Reduced3x3
+    } else {
+        TableSize::Production7x7
+    };
     CharOptions::new(size, &build_root.join("views").join("charz"))
 }
 
@@ -193,44 +229,53 @@ pub fn run_command(args: &CharacterizeArgs) -> Result<()> {
     }
     let cells = prepare_cells(&args.cells, &args.build, true)?;
     if cells.is_empty() {
-        bail!("none of the {} cells could be built and extracted", args.cells.len());
+        bail!(
+            "none of the {} cells could be built and extracted",
+            args.cells.len()
+        );
     }
     let prep_s = start.elapsed().as_secs_f64();
     eprintln!(
         "characterizing {} cells ({}) at {} corners on {} threads",
         cells.len(),
-        cells.iter().map(|c| c.view.short.as_str()).collect::<Vec<_>>().join(", "),
+        cells
+            .iter()
+            .map(|c| c.view.short.as_str())
+            .collect::<Vec<_>>()
+            .join(", "),
         corners.len(),
         rayon::current_num_threads()
     );
     let options = production_options(&args.build, args.quick);
     let mut done = characterize_cells(&cells, &corners, &options)?;
     eprintln!("{}", totals(&done.outcomes));
-    // A cell that fails at any corner is left out of every library, with a notice.
-    let mut left_out = Vec::new();
-    for o in done.outcomes.iter().filter(|o| o.result.is_err()) {
-        if !left_out.iter().any(|(n, _): &(String, String)| *n == o.cell) {
-            left_out.push((o.cell.clone(), o.summary()));
-        }
+    // A job that fails leaves its cell out of that corner's library only, with a notice.
+    let failed: Vec<String> = done.outcomes.iter().filter(|o| o.result.is_err()).map(|o| o.summary()).collect();
+    for why in &failed {
+        eprintln!("notice: left out of its corner's library: {why}");
     }
-    for (name, why) in &left_out {
-        eprintln!("notice: leaving {name} out of every library: {why}");
-    }
-    let cells: Vec<PreparedCell> = cells.into_iter().filter(|c| !left_out.iter().any(|(n, _)| *n == c.view.name)).collect();
-    done.outcomes.retain(|o| !left_out.iter().any(|(n, _)| *n == o.cell));
-    if cells.is_empty() {
-        bail!("no cell was characterized at every corner");
+    done.outcomes.retain(|o| o.result.is_ok());
+    if done.outcomes.is_empty() {
+        bail!("no job succeeded");
     }
     for path in write_outputs(&args.out, &cells, &corners, &done)? {
         println!("wrote {}", path.display());
     }
     let ds_corners = super::datasheet_corners();
-    if !args.no_datasheets && ds_corners.iter().all(|c| args.out.join(c.library_file_name()).is_file()) {
+    if !args.no_datasheets
+        && ds_corners
+            .iter()
+            .all(|c| args.out.join(c.library_file_name()).is_file())
+    {
         for c in &cells {
-            let path = super::datasheet::write(c, &args.out)
-                .with_context(|| format!("datasheet of {}", c.view.short))?;
-            println!("wrote {}", path.display());
+            match super::datasheet::write(c, &args.out) {
+                Ok(path) => println!("wrote {}", path.display()),
+                Err(e) => eprintln!("notice: no datasheet for {}: {e:#}", c.view.short),
+            }
         }
+    }
+    if !failed.is_empty() {
+        eprintln!("characterize: INCOMPLETE: {} jobs failed (see the notices above)", failed.len());
     }
     eprintln!(
         "characterize: {:.1} s total ({:.1} s build and extraction, {:.1} s ngspice phase)",

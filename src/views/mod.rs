@@ -61,7 +61,10 @@ pub fn parse_corners(text: &str) -> anyhow::Result<Vec<Corner>> {
 pub fn parse_corner_selection(text: &str) -> anyhow::Result<Vec<Corner>> {
     let mut out = Vec::new();
     for word in text.split(',').map(str::trim).filter(|w| !w.is_empty()) {
-        let pick: Vec<Corner> = match datasheet_corners().iter().find(|c| c.process.name() == word) {
+        let pick: Vec<Corner> = match datasheet_corners()
+            .iter()
+            .find(|c| c.process.name() == word)
+        {
             Some(c) => vec![*c],
             None => parse_corners(word)?,
         };
@@ -81,4 +84,54 @@ pub fn round_sig(v: f64, digits: i32) -> f64 {
     }
     let scale = 10f64.powi(digits - 1 - v.abs().log10().floor() as i32);
     (v * scale).round() / scale
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::charz::liberty::number;
+
+    #[test]
+    fn liberty_numbers_have_five_significant_digits() {
+        assert_eq!(number(0.0), "0.0");
+        assert_eq!(number(-1e-20), "0.0");
+        assert_eq!(number(1.5), "1.5000");
+        assert_eq!(number(0.181284), "0.18128");
+        assert_eq!(number(0.0005), "0.00050000");
+        assert_eq!(number(-40.0), "-40.000");
+        assert_eq!(number(125.0), "125.00");
+        assert_eq!(number(12345.6), "12345.6");
+    }
+
+    #[test]
+    fn corner_selection() {
+        let names = |v: Vec<Corner>| v.iter().map(|c| c.name()).collect::<Vec<_>>();
+        assert_eq!(
+            names(parse_corner_selection("tt,ss").unwrap()),
+            ["tt_027C_1v80", "ss_125C_1v60"]
+        );
+        assert_eq!(parse_corner_selection("ff").unwrap().len(), 3);
+        assert_eq!(
+            names(parse_corners("ss_n40C_1v60").unwrap()),
+            ["ss_n40C_1v60"]
+        );
+        assert!(parse_corners("xx").is_err());
+    }
+
+    #[test]
+    fn complements_are_read_from_model_comments() {
+        let c = function::complements("// HN must be the complement of H; it gates ...\n// EN_B must be the complement of EN, the other\nmodule x;");
+        assert_eq!(c.len(), 2);
+        assert_eq!((c[0].pin.as_str(), c[0].of.as_str()), ("HN", "H"));
+        assert_eq!((c[1].pin.as_str(), c[1].of.as_str()), ("EN_B", "EN"));
+    }
+
+    #[test]
+    fn canonical_netlist_orders_capacitors() {
+        let a = ".subckt c A Y VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 Y A 0.1f\nC1 VGND Y 0.2f\n.ends\n";
+        let b = ".subckt c A Y VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 Y VGND 0.2f\nC1 A Y 0.1f\n.ends\n";
+        let ca = cell::canonical_netlist(a, "c").unwrap();
+        assert_eq!(ca, cell::canonical_netlist(b, "c").unwrap());
+        assert!(ca.contains("C0 A Y 0.1f\nC1 VGND Y 0.2f\n.ends"), "{ca}");
+    }
 }

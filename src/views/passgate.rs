@@ -76,7 +76,9 @@ pub struct PassGateReport {
 /// toggling an input toggles the output the same way while the output stays driven.
 pub fn pass_path(cell: &PreparedCell, output: &str) -> Result<PassPath> {
     let logic = &cell.view.logic;
-    let o = logic.output(output).with_context(|| format!("no output {output}"))?;
+    let o = logic
+        .output(output)
+        .with_context(|| format!("no output {output}"))?;
     let n = logic.inputs.len();
     for code in 0..o.truth_table.len() {
         if o.truth_table[code] == 'z' {
@@ -95,7 +97,11 @@ pub fn pass_path(cell: &PreparedCell, output: &str) -> Result<PassPath> {
                     .filter(|(k, _)| *k != i)
                     .map(|(k, p)| (p.clone(), code >> (n - 1 - k) & 1 == 1))
                     .collect();
-                return Ok(PassPath { output: output.into(), input: pin.clone(), enable });
+                return Ok(PassPath {
+                    output: output.into(),
+                    input: pin.clone(),
+                    enable,
+                });
             }
         }
     }
@@ -110,11 +116,26 @@ pub fn datasheet_point() -> (f64, f64) {
 
 /// Run the pass-gate test on every three-state output's path of `cell` at `corner` (one
 /// ngspice session per output); `work_dir` receives the deck and the log.
-pub fn test_cell(cell: &PreparedCell, corner: &Corner, work_dir: &Path) -> Result<Vec<PassGateReport>> {
+pub fn test_cell(
+    cell: &PreparedCell,
+    corner: &Corner,
+    work_dir: &Path,
+) -> Result<Vec<PassGateReport>> {
     let mut reports = Vec::new();
-    for o in cell.view.logic.outputs.iter().filter(|o| o.three_state.is_some()) {
+    for o in cell
+        .view
+        .logic
+        .outputs
+        .iter()
+        .filter(|o| o.three_state.is_some())
+    {
         let path = pass_path(cell, &o.name)?;
-        let dir = work_dir.join(format!("{}__{}__pass_{}", cell.view.short, corner.name(), o.name));
+        let dir = work_dir.join(format!(
+            "{}__{}__pass_{}",
+            cell.view.short,
+            corner.name(),
+            o.name
+        ));
         reports.push(run(cell, corner, path, &dir)?);
     }
     Ok(reports)
@@ -133,24 +154,55 @@ fn run(cell: &PreparedCell, corner: &Corner, path: PassPath, dir: &Path) -> Resu
         Ok(match up.as_str() {
             "VPWR" | "VPB" => "vpwr".into(),
             "VGND" | "VNB" => "vgnd".into(),
-            _ if cell.view.logic.inputs.iter().any(|p| p.eq_ignore_ascii_case(pin)) => format!("in_{pin}").to_lowercase(),
-            _ if cell.view.outputs.iter().any(|p| p.eq_ignore_ascii_case(pin)) => format!("out_{pin}").to_lowercase(),
+            _ if cell
+                .view
+                .logic
+                .inputs
+                .iter()
+                .any(|p| p.eq_ignore_ascii_case(pin)) =>
+            {
+                format!("in_{pin}").to_lowercase()
+            }
+            _ if cell
+                .view
+                .outputs
+                .iter()
+                .any(|p| p.eq_ignore_ascii_case(pin)) =>
+            {
+                format!("out_{pin}").to_lowercase()
+            }
             _ => bail!("subckt pin {pin} is not a pin of {}", cell.view.name),
         })
     };
     let input = format!("in_{}", path.input).to_lowercase();
     let output = format!("out_{}", path.output).to_lowercase();
     let mut d = String::new();
-    writeln!(d, "* gatelabs pass-gate test of {} {}->{} at {}", cell.view.name, path.input, path.output, corner.name())?;
+    writeln!(
+        d,
+        "* gatelabs pass-gate test of {} {}->{} at {}",
+        cell.view.name,
+        path.input,
+        path.output,
+        corner.name()
+    )?;
     writeln!(d, ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1")?;
     for f in model_includes(corner) {
         writeln!(d, ".include \"{}\"", f.display())?;
     }
     writeln!(d, "{}", sub.text)?;
-    writeln!(d, ".option reltol=1e-5 trtol=0.5\n.temp {}", corner.temperature_c)?;
+    writeln!(
+        d,
+        ".option reltol=1e-5 trtol=0.5\n.temp {}",
+        corner.temperature_c
+    )?;
     writeln!(d, "vpwr_source vpwr 0 {vdd}\nvgnd_source vgnd 0 0")?;
     for (pin, v) in &path.enable {
-        writeln!(d, "v_{pin} in_{} 0 {}", pin.to_lowercase(), if *v { vdd } else { 0.0 })?;
+        writeln!(
+            d,
+            "v_{pin} in_{} 0 {}",
+            pin.to_lowercase(),
+            if *v { vdd } else { 0.0 }
+        )?;
     }
     writeln!(
         d,
@@ -170,24 +222,69 @@ fn run(cell: &PreparedCell, corner: &Corner, path: PassPath, dir: &Path) -> Resu
     writeln!(d, ".control")?;
     let levels = [0.0, vdd / 2.0, vdd];
     for (k, v) in levels.iter().enumerate() {
-        let i = if k == levels.len() - 1 { -TEST_CURRENT_A } else { TEST_CURRENT_A };
+        let i = if k == levels.len() - 1 {
+            -TEST_CURRENT_A
+        } else {
+            TEST_CURRENT_A
+        };
         writeln!(d, "alter v_pass dc = {v}\nalter i_test dc = {i:e}\nop")?;
-        writeln!(d, "let r_dc{k} = abs(v({output}) - v({input})) / {:e}", i.abs())?;
+        writeln!(
+            d,
+            "let r_dc{k} = abs(v({output}) - v({input})) / {:e}",
+            i.abs()
+        )?;
         writeln!(d, "echo \"@@ dc{k} $&r_dc{k}\"")?;
     }
     writeln!(d, "alter v_pass dc = 0\nalter i_test dc = 0")?;
     writeln!(d, "tran {:e} {:e}", stop_ns * 1e-9 / 400.0, stop_ns * 1e-9)?;
     let th = |f: f64| f * vdd;
     let lines = [
-        ("delay_rise", format!("trig v({input}) val={} rise=1 targ v({output}) val={} rise=1", th(DELAY_THRESHOLD), th(DELAY_THRESHOLD))),
-        ("delay_fall", format!("trig v({input}) val={} fall=1 targ v({output}) val={} fall=1", th(DELAY_THRESHOLD), th(DELAY_THRESHOLD))),
-        ("tr_rise", format!("trig v({output}) val={} rise=1 targ v({output}) val={} rise=1", th(SLEW_LOW), th(SLEW_HIGH))),
-        ("tr_fall", format!("trig v({output}) val={} fall=1 targ v({output}) val={} fall=1", th(SLEW_HIGH), th(SLEW_LOW))),
-        ("level_high", format!("find v({output}) at={:e}", (START_NS + high_ns) * 1e-9)),
-        ("level_low", format!("find v({output}) at={:e}", stop_ns * 1e-9 * 0.999)),
+        (
+            "delay_rise",
+            format!(
+                "trig v({input}) val={} rise=1 targ v({output}) val={} rise=1",
+                th(DELAY_THRESHOLD),
+                th(DELAY_THRESHOLD)
+            ),
+        ),
+        (
+            "delay_fall",
+            format!(
+                "trig v({input}) val={} fall=1 targ v({output}) val={} fall=1",
+                th(DELAY_THRESHOLD),
+                th(DELAY_THRESHOLD)
+            ),
+        ),
+        (
+            "tr_rise",
+            format!(
+                "trig v({output}) val={} rise=1 targ v({output}) val={} rise=1",
+                th(SLEW_LOW),
+                th(SLEW_HIGH)
+            ),
+        ),
+        (
+            "tr_fall",
+            format!(
+                "trig v({output}) val={} fall=1 targ v({output}) val={} fall=1",
+                th(SLEW_HIGH),
+                th(SLEW_LOW)
+            ),
+        ),
+        (
+            "level_high",
+            format!("find v({output}) at={:e}", (START_NS + high_ns) * 1e-9),
+        ),
+        (
+            "level_low",
+            format!("find v({output}) at={:e}", stop_ns * 1e-9 * 0.999),
+        ),
     ];
     for (name, body) in &lines {
-        writeln!(d, "meas tran m_{name} {body}\necho \"@@ {name} $&m_{name}\"")?;
+        writeln!(
+            d,
+            "meas tran m_{name} {body}\necho \"@@ {name} $&m_{name}\""
+        )?;
     }
     writeln!(d, "rusage\n.endc\n.end")?;
     let (stdout, timing) = session::run(&d, dir, Duration::from_secs(300), 2)?;
@@ -202,7 +299,12 @@ fn run(cell: &PreparedCell, corner: &Corner, path: PassPath, dir: &Path) -> Resu
     }
     let get = |k: &str| -> Result<f64> {
         values.get(k).copied().with_context(|| {
-            format!("pass-gate test of {} at {}: no {k}; see {}", cell.view.name, corner.name(), dir.join("ngspice.log").display())
+            format!(
+                "pass-gate test of {} at {}: no {k}; see {}",
+                cell.view.name,
+                corner.name(),
+                dir.join("ngspice.log").display()
+            )
         })
     };
     let s = |v: f64| round_sig(v, 5);
@@ -237,8 +339,15 @@ pub fn report_path(lib_dir: &Path, corner: &Corner) -> std::path::PathBuf {
 }
 
 /// Write the reports of one corner, sorted by cell and output, as pretty JSON.
-pub fn write_reports(lib_dir: &Path, corner: &Corner, reports: &[PassGateReport]) -> Result<std::path::PathBuf> {
-    let mut sorted: Vec<&PassGateReport> = reports.iter().filter(|r| r.corner == corner.name()).collect();
+pub fn write_reports(
+    lib_dir: &Path,
+    corner: &Corner,
+    reports: &[PassGateReport],
+) -> Result<std::path::PathBuf> {
+    let mut sorted: Vec<&PassGateReport> = reports
+        .iter()
+        .filter(|r| r.corner == corner.name())
+        .collect();
     sorted.sort_by(|a, b| (&a.cell, &a.path.output).cmp(&(&b.cell, &b.path.output)));
     std::fs::create_dir_all(lib_dir)?;
     let path = report_path(lib_dir, corner);

@@ -51,7 +51,7 @@ impl Check for Drc {
                     problems.push(format!("{} in the {context} ({})", report.total, rule_list(&report)));
                     details.extend(report.summary().lines().map(|l| format!("{context}: {l}")));
                     let png = ctx.work_dir.join(format!("{}_{slug}.png", self.name()));
-                    match signoff::render_png(&placed.gds, &placed.top, &report.markers(), &png) {
+                    match signoff::render_png(&placed.gds, &placed.top, &report.markers(), &png, 1200) {
                         Ok(()) => pictures.push(png),
                         Err(e) => details.push(format!("{context}: no picture: {e}")),
                     }
