@@ -92,8 +92,8 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         let row_origin = if row.dir > 0 { 0 } else { 2 * tech::unithd().height };
         let place = |rect: Rect| if row.dir > 0 { rect } else { rect.mirror_y(row_origin) };
         let local = tech::unithd().rows[0];
-        let n_strip = strips.iter().find(|s| s.device.is_n());
-        let p_strip = strips.iter().find(|s| !s.device.is_n());
+        let n_strip = strips.iter().filter(|s| s.device.is_n()).max_by_key(|s| s.w);
+        let p_strip = strips.iter().filter(|s| !s.device.is_n()).max_by_key(|s| s.w);
         let ndiff_top = n_strip.map(|s| local.ndiff_base + s.w).unwrap_or(local.ndiff_base);
         let pdiff_bottom = p_strip.map(|s| local.pdiff_base - s.w).unwrap_or(local.pdiff_base);
         if let Some(s) = n_strip {
@@ -120,7 +120,7 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
 
         for strip in &strips {
             let is_n = strip.device.is_n();
-            let (d0, d1) = if is_n { (local.ndiff_base, ndiff_top) } else { (pdiff_bottom, local.pdiff_base) };
+            let (d0, d1) = if is_n { (local.ndiff_base, local.ndiff_base + strip.w) } else { (local.pdiff_base - strip.w, local.pdiff_base) };
             // Diffusion runs of consecutive nodes.
             let mut i = 0;
             while i < strip.diff.len() {

@@ -15,7 +15,8 @@
 //! diffusion nodes, odd positions gates. A diffusion token is a net (contacted),
 //! `~net` (uncontacted, for series stacks) or `.` (no diffusion); a gate token is
 //! the gate net or `.`. A gate column used by an n and a p strip must carry the
-//! same net (one poly line); split gates are not supported.
+//! same net (one poly line); split gates are not supported. Several strips of one
+//! kind (for example of different widths) may share a row when `. . .` separates them.
 use crate::tech::Device;
 use std::fmt;
 use std::path::{Path, PathBuf};
@@ -307,7 +308,17 @@ fn check_gate_columns(cell: &SymbolicCell) -> Result<(), (usize, String)> {
                 continue;
             }
             if a.device.is_n() == b.device.is_n() {
-                return Err((b.line, format!("row {} already has a {} strip: one n and one p strip per row", b.row, if b.device.is_n() { "n" } else { "p" })));
+                // Strips of one kind may share a row (e.g. with different widths) if a
+                // whole gate pitch of empty diffusion separates them (difftap.3).
+                let span = |s: &Strip| {
+                    let used: Vec<usize> = s.diff.iter().enumerate().filter(|(_, d)| **d != DiffNode::None).map(|(i, _)| i).collect();
+                    (used[0], used[used.len() - 1])
+                };
+                let ((a0, a1), (b0, b1)) = (span(a), span(b));
+                if !(a1 + 2 <= b0 || b1 + 2 <= a0) {
+                    return Err((b.line, format!("this {} strip overlaps or touches the one on line {}: leave `. . .` between strips of one kind", if b.device.is_n() { "n" } else { "p" }, a.line)));
+                }
+                continue;
             }
             for (i, (ga, gb)) in a.gates.iter().zip(&b.gates).enumerate() {
                 if let (Some(x), Some(y)) = (ga, gb) {
@@ -355,6 +366,9 @@ mod tests {
         assert!(e.message.starts_with("expected `cell`"));
         let e = error_of("cell gatelabs__x\nstrip n w=0.42 : A EN Y\nstrip p w=0.42 : A EB Y\n");
         assert!(e.message.contains("split gates"), "{e}");
+        let e = error_of("cell gatelabs__x\nstrip n w=0.42 : A E Y\nstrip n w=0.6 : . . . . B F C\n");
+        assert!(e.message.contains("leave `. . .`"), "{e}");
+        assert!(parse("cell gatelabs__x\nstrip n w=0.42 : A E Y\nstrip n w=0.6 : . . . . . . B F C\n", Path::new("ok.sym")).is_ok());
         let e = error_of("cell gatelabs__x\nstrip n w=0.42 : A . Y\n");
         assert!(e.message.contains("joined without a gate"), "{e}");
         let e = error_of("cell gatelabs__x\nstrip n w=0.423 : A E Y\n");
