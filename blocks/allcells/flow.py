@@ -206,17 +206,27 @@ def damage_lef(src, dst, macro, pin, cell_w):
         li = re.search(r"LAYER\s+li1\s*;(.*?)(?=LAYER|\Z)", obs.group(1), re.S)
         if li:
             others += _rects(li.group(1))
+    # The moved pin must still be reachable: keep a via's met1 pad (0.29 um) 0.14 um
+    # clear of every met1 the LEF declares (obstructions and other pins).
+    met1 = []
+    for block in re.finditer(r"LAYER\s+met1\s*;(.*?)(?=LAYER|END)", text, re.S):
+        met1 += _rects(block.group(1))
     cx = sum((r[0] + r[2]) / 2 for r in own) / len(own)
     cy = sum((r[1] + r[3]) / 2 for r in own) / len(own)
     best = None
     w, h, g = 0.17, 0.34, 0.17  # size and clearance (li.3 spacing)
-    for i in range(int((cell_w - w) / 0.01) + 1):
-        x0 = i * 0.01
+    edge = 0.3  # away from the cell sides, so the via pad never meets a neighbour's metal
+    for i in range(int((cell_w - w - 2 * edge) / 0.01) + 1):
+        x0 = edge + i * 0.01
         for j in range(int((ROW_H - 0.34 - h - 0.34) / 0.01) + 1):
             y0 = 0.34 + j * 0.01
             r = (x0, y0, x0 + w, y0 + h)
             grown = (x0 - g, y0 - g, x0 + w + g, y0 + h + g)
             if any(_overlap(grown, o) for o in own + others):
+                continue
+            mx, my = x0 + w / 2, y0 + h / 2
+            pad = (mx - 0.145 - 0.14, my - 0.145 - 0.14, mx + 0.145 + 0.14, my + 0.145 + 0.14)
+            if any(_overlap(pad, m) for m in met1):
                 continue
             cost = abs(x0 + w / 2 - cx) + abs(y0 + h / 2 - cy)
             if best is None or cost < best[0]:
