@@ -80,3 +80,21 @@ pub fn sky130a() -> std::path::PathBuf {
 pub fn magicrc() -> std::path::PathBuf {
     sky130a().join("libs.tech/magic/sky130A.magicrc")
 }
+
+/// Simulate `model` (a Verilog file) under the testbench text `testbench` with iverilog
+/// and vvp in `work_dir`, and return what the simulation printed.
+pub fn simulate_verilog(testbench: &str, model: &Path, work_dir: &Path) -> anyhow::Result<String> {
+    let limit = Duration::from_secs(60);
+    std::fs::create_dir_all(work_dir)?;
+    std::fs::write(work_dir.join("tb.v"), testbench)?;
+    let model_abs = std::path::absolute(model)?;
+    let compile = run("iverilog", &["-gspecify", "-o", "tb.vvp", "tb.v", &model_abs.to_string_lossy()], work_dir, limit)?;
+    if compile.timed_out || compile.status != Some(0) {
+        anyhow::bail!("iverilog could not compile {}:\n{}", model.display(), compile.text());
+    }
+    let sim = run("vvp", &["-n", "tb.vvp"], work_dir, limit)?;
+    if sim.timed_out {
+        anyhow::bail!("vvp timed out simulating {}", model.display());
+    }
+    Ok(sim.stdout)
+}

@@ -7,7 +7,6 @@ use crate::tool;
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::Path;
-use std::time::Duration;
 
 /// A functional model: `assign` per output and a specify block with the delays of the
 /// middle table point of each arc (ns).
@@ -132,113 +131,93 @@ pub fn check_model(model: &Path, spec: &CellSpec, work_dir: &Path) -> Result<Ver
     let text =
         std::fs::read_to_string(model).with_context(|| format!("reading {}", model.display()))?;
     let ports = module_ports(&text, &spec.name)?;
-    let n = spec.inputs.len();
-    let mut connections: Vec<String> = spec
-        .inputs
-        .iter()
-        .enumerate()
-        .map(|(i, p)| format!(".{p}(in[{}])", n - 1 - i))
-        .collect();
-    connections.extend(
-        spec.outputs
-            .iter()
-            .map(|o| format!(".{0}(out_{0})", o.name)),
-    );
     let s = &spec.supplies;
-    for (pin, level) in [
+    let supplies: Vec<String> = [
         (&s.power, "1'b1"),
         (&s.nwell, "1'b1"),
         (&s.ground, "1'b0"),
         (&s.pwell, "1'b0"),
-    ] {
-        if ports.iter().any(|p| p == pin) {
-            connections.push(format!(".{pin}({level})"));
-        }
-    }
-    let mut tb = String::new();
-    writeln!(
-        tb,
-        "`timescale 1ns / 1ps\nmodule gatelabs_check;\n    reg [{}:0] in;",
-        n - 1
-    )?;
-    for o in &spec.outputs {
-        writeln!(tb, "    wire out_{};", o.name)?;
-    }
-    writeln!(
-        tb,
-        "    {} dut ({});\n    integer i;",
-        spec.name,
-        connections.join(", ")
-    )?;
-    let formats = vec!["%b"; spec.outputs.len()].join(" ");
-    let outs: Vec<String> = spec
-        .outputs
-        .iter()
-        .map(|o| format!("out_{}", o.name))
-        .collect();
-    writeln!(
-        tb,
-        "    initial begin\n        for (i = 0; i < {}; i = i + 1) begin",
-        1u64 << n
-    )?;
-    writeln!(tb, "            in = i;\n            #100;\n            $display(\"@@ %b {formats}\", in, {});", outs.join(", "))?;
-    writeln!(tb, "        end\n        $finish;\n    end\nendmodule")?;
-    std::fs::create_dir_all(work_dir)?;
-    std::fs::write(work_dir.join("check_tb.v"), tb)?;
-    let model_abs = std::fs::canonicalize(model)?;
-    let model_arg = model_abs.to_string_lossy();
-    let limit = Duration::from_secs(60);
-    let compile = tool::run(
-        "iverilog",
-        &["-gspecify", "-o", "check.vvp", "check_tb.v", &model_arg],
-        work_dir,
-        limit,
-    )?;
-    if compile.status != Some(0) {
-        bail!(
-            "iverilog failed on {}:\n{}",
-            model.display(),
-            compile.text()
-        );
-    }
-    let sim = tool::run("vvp", &["-n", "check.vvp"], work_dir, limit)?;
-    let mut check = VerilogCheck {
-        vectors: 0,
-        mismatches: Vec::new(),
-    };
+    ]
+    .into_iter()
+    .filter(|(pin, _)| ports.iter().any(|p| p == *pin))
+    .map(|(pin, level)| format!(".{pin}({level})"))
+    .collect();
+    let outputs: Vec<String> = spec.outputs.iter().map(|o| o.name.clone()).collect();
+    let tables = truth_table(model, &spec.name, &spec.inputs, &outputs, &supplies, work_dir)?;
     let functions: Vec<Expr> = spec
         .outputs
         .iter()
         .map(|o| Expr::parse(&o.function))
         .collect::<Result<_>>()?;
     let states = all_states(&spec.inputs);
-    for line in sim.stdout.lines().filter_map(|l| l.strip_prefix("@@ ")) {
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        let code = u64::from_str_radix(fields[0], 2)
-            .with_context(|| format!("bad vector line {line:?}"))?;
-        let state = &states[code as usize];
-        for ((o, f), got) in spec.outputs.iter().zip(&functions).zip(&fields[1..]) {
+    let n = spec.inputs.len();
+    let mut check = VerilogCheck {
+        vectors: states.len(),
+        mismatches: Vec::new(),
+    };
+    for (code, state) in states.iter().enumerate() {
+        for ((o, f), table) in spec.outputs.iter().zip(&functions).zip(&tables) {
             let expected = if f.eval(state)? { '1' } else { '0' };
-            let simulated = got.chars().next().unwrap_or('?');
-            if simulated != expected {
+            if table[code] != expected {
                 check.mismatches.push(Mismatch {
-                    inputs: fields[0].to_string(),
+                    inputs: format!("{code:0n$b}"),
                     output: o.name.clone(),
                     expected,
-                    simulated,
+                    simulated: table[code],
                 });
             }
         }
-        check.vectors += 1;
-    }
-    if check.vectors != states.len() {
-        bail!(
-            "vvp printed {} of {} vectors for {}:\n{}",
-            check.vectors,
-            states.len(),
-            model.display(),
-            sim.text()
-        );
     }
     Ok(check)
+}
+
+/// Simulate `module` of `model` over every vector of `inputs` (the first input is the
+/// most significant bit of the vector code) and return, per output, the value printed
+/// for each code (`0`, `1`, `x` or `z`). `extra` are further port connections, such as
+/// tied supplies.
+pub fn truth_table(
+    model: &Path,
+    module: &str,
+    inputs: &[String],
+    outputs: &[String],
+    extra: &[String],
+    work_dir: &Path,
+) -> Result<Vec<Vec<char>>> {
+    let n = inputs.len();
+    if n == 0 || n > 12 {
+        bail!("{module}: {n} inputs; 1 to 12 supported");
+    }
+    let mut connections: Vec<String> = inputs
+        .iter()
+        .enumerate()
+        .map(|(i, p)| format!(".{p}(in[{}])", n - 1 - i))
+        .collect();
+    connections.extend(outputs.iter().map(|o| format!(".{o}(out_{o})")));
+    connections.extend(extra.iter().cloned());
+    let mut tb = String::new();
+    writeln!(tb, "`timescale 1ns / 1ps\nmodule gatelabs_truth;\n    reg [{}:0] in;", n - 1)?;
+    for o in outputs {
+        writeln!(tb, "    wire out_{o};")?;
+    }
+    writeln!(tb, "    {module} dut ({});\n    integer i;", connections.join(", "))?;
+    let formats = vec!["%b"; outputs.len()].join(" ");
+    let outs: Vec<String> = outputs.iter().map(|o| format!("out_{o}")).collect();
+    writeln!(tb, "    initial begin\n        for (i = 0; i < {}; i = i + 1) begin", 1u64 << n)?;
+    writeln!(tb, "            in = i;\n            #100;\n            $display(\"@@ %b {formats}\", in, {});", outs.join(", "))?;
+    writeln!(tb, "        end\n        $finish;\n    end\nendmodule")?;
+    let printed = tool::simulate_verilog(&tb, model, work_dir)?;
+    let mut tables = vec![vec!['?'; 1 << n]; outputs.len()];
+    let mut seen = 0;
+    for line in printed.lines().filter_map(|l| l.strip_prefix("@@ ")) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let code = usize::from_str_radix(fields[0], 2).with_context(|| format!("bad vector line {line:?}"))?;
+        for (k, v) in fields[1..].iter().enumerate().take(outputs.len()) {
+            tables[k][code] = v.chars().next().unwrap_or('?').to_ascii_lowercase();
+        }
+        seen += 1;
+    }
+    if seen != 1 << n {
+        bail!("vvp printed {seen} of {} vectors for {}:\n{printed}", 1 << n, model.display());
+    }
+    Ok(tables)
 }

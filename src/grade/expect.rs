@@ -7,9 +7,7 @@ use anyhow::{bail, Context, Result};
 use serde::Serialize;
 use std::fmt::Write;
 use std::path::Path;
-use std::time::Duration;
 
-const IVERILOG_LIMIT: Duration = Duration::from_secs(60);
 /// Marker of the testbench's result lines.
 const MARKER: &str = "@@";
 
@@ -37,23 +35,12 @@ impl ExpectedVector {
 /// The model's outputs for every legal vector of `lab`; scratch files go to `work_dir`.
 pub fn expected_outputs(lab: &Lab, work_dir: &Path) -> Result<Vec<ExpectedVector>> {
     let vectors = lab.vectors();
-    std::fs::create_dir_all(work_dir).with_context(|| format!("creating {}", work_dir.display()))?;
-    std::fs::write(work_dir.join("expect_tb.v"), testbench(lab, &vectors)?)?;
-    let model = std::path::absolute(&lab.model)?;
-    let model = model.to_string_lossy();
-    let compile = tool::run("iverilog", &["-o", "expect.vvp", "expect_tb.v", &model], work_dir, IVERILOG_LIMIT)?;
-    if compile.timed_out || compile.status != Some(0) {
-        bail!("iverilog could not compile the model {}:\n{}", lab.model.display(), compile.text());
-    }
-    let run = tool::run("vvp", &["-n", "expect.vvp"], work_dir, IVERILOG_LIMIT)?;
-    if run.timed_out {
-        bail!("vvp timed out on the model {}", lab.model.display());
-    }
+    let printed = tool::simulate_verilog(&testbench(lab, &vectors)?, &lab.model, work_dir)?;
     let mut expected: Vec<ExpectedVector> = vectors
         .into_iter()
         .map(|inputs| ExpectedVector { inputs, outputs: Vec::new() })
         .collect();
-    for line in run.stdout.lines().filter_map(|l| l.trim().strip_prefix(MARKER)) {
+    for line in printed.lines().filter_map(|l| l.trim().strip_prefix(MARKER)) {
         let mut fields = line.split_whitespace();
         let index: usize = fields
             .next()
@@ -67,7 +54,7 @@ pub fn expected_outputs(lab: &Lab, work_dir: &Path) -> Result<Vec<ExpectedVector
             "the model {} printed no outputs for {}:\n{}",
             lab.model.display(),
             missing.describe(lab),
-            run.text()
+            printed
         );
     }
     Ok(expected)

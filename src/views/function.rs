@@ -12,11 +12,8 @@
 //! (the cells already say so in words) declares that HN is always driven as !H. Vectors
 //! that break it are never applied: the functions are read over the independent inputs
 //! only (HN left out), and characterization drives HN as the exact complement of H.
-use crate::tool;
-use anyhow::{bail, Context, Result};
-use std::fmt::Write;
+use anyhow::{bail, Result};
 use std::path::Path;
-use std::time::Duration;
 
 /// One output's function as read from the model.
 #[derive(Debug, Clone, PartialEq)]
@@ -99,83 +96,7 @@ pub fn from_verilog(
     outputs: &[String],
     work_dir: &Path,
 ) -> Result<CellLogic> {
-    if inputs.is_empty() || inputs.len() > 12 {
-        bail!("{module}: {} inputs; 1 to 12 supported", inputs.len());
-    }
-    let n = inputs.len();
-    let mut tb = String::new();
-    writeln!(
-        tb,
-        "`timescale 1ns / 1ps\nmodule gatelabs_truth;\n    reg [{}:0] in;",
-        n - 1
-    )?;
-    for o in outputs {
-        writeln!(tb, "    wire out_{o};")?;
-    }
-    let mut conns: Vec<String> = inputs
-        .iter()
-        .enumerate()
-        .map(|(i, p)| format!(".{p}(in[{}])", n - 1 - i))
-        .collect();
-    conns.extend(outputs.iter().map(|o| format!(".{o}(out_{o})")));
-    writeln!(
-        tb,
-        "    {module} dut ({});\n    integer i;",
-        conns.join(", ")
-    )?;
-    let formats = vec!["%b"; outputs.len()].join(" ");
-    let outs: Vec<String> = outputs.iter().map(|o| format!("out_{o}")).collect();
-    writeln!(
-        tb,
-        "    initial begin\n        for (i = 0; i < {}; i = i + 1) begin",
-        1u64 << n
-    )?;
-    writeln!(tb, "            in = i;\n            #100;\n            $display(\"@@ %b {formats}\", in, {});", outs.join(", "))?;
-    writeln!(tb, "        end\n        $finish;\n    end\nendmodule")?;
-    std::fs::create_dir_all(work_dir)?;
-    std::fs::write(work_dir.join("truth_tb.v"), tb)?;
-    let model_abs =
-        std::fs::canonicalize(model).with_context(|| format!("no model {}", model.display()))?;
-    let limit = Duration::from_secs(60);
-    let compile = tool::run(
-        "iverilog",
-        &[
-            "-gspecify",
-            "-o",
-            "truth.vvp",
-            "truth_tb.v",
-            &model_abs.to_string_lossy(),
-        ],
-        work_dir,
-        limit,
-    )?;
-    if compile.status != Some(0) {
-        bail!(
-            "iverilog failed on {}:\n{}",
-            model.display(),
-            compile.text()
-        );
-    }
-    let sim = tool::run("vvp", &["-n", "truth.vvp"], work_dir, limit)?;
-    let mut tables = vec![vec!['?'; 1 << n]; outputs.len()];
-    let mut seen = 0;
-    for line in sim.stdout.lines().filter_map(|l| l.strip_prefix("@@ ")) {
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        let code =
-            usize::from_str_radix(fields[0], 2).with_context(|| format!("bad line {line:?}"))?;
-        for (k, v) in fields[1..].iter().enumerate().take(outputs.len()) {
-            tables[k][code] = v.chars().next().unwrap_or('?').to_ascii_lowercase();
-        }
-        seen += 1;
-    }
-    if seen != 1 << n {
-        bail!(
-            "vvp printed {seen} of {} vectors for {}:\n{}",
-            1 << n,
-            model.display(),
-            sim.text()
-        );
-    }
+    let tables = crate::charz::verilog::truth_table(model, module, inputs, outputs, &[], work_dir)?;
     let model_text = std::fs::read_to_string(model)?;
     let comps = complements(&model_text);
     for c in &comps {
