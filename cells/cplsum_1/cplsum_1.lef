@@ -13,11 +13,24 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.675 0.255 0.845 0.585 ;
-                RECT 1.875 1.195 2.045 1.525 ;
-                RECT 0.675 0.255 0.845 0.935 ;
-                RECT 0.675 0.765 2.045 0.935 ;
-                RECT 1.875 0.765 2.045 1.445 ;
+                RECT 2.115 0.255 2.285 0.585 ;
+                RECT 0.675 2.135 0.845 2.465 ;
+                RECT 1.395 1.195 1.565 1.525 ;
+                RECT 2.115 0.255 3.005 0.425 ;
+                RECT 2.835 0.255 3.005 0.595 ;
+                RECT 0.675 2.125 0.845 2.465 ;
+                RECT 2.835 0.425 3.005 0.595 ;
+                RECT 1.395 1.275 1.565 1.445 ;
+                RECT 0.675 2.125 0.845 2.295 ;
+            LAYER met1 ;
+                RECT 2.850 0.440 2.990 1.940 ;
+                RECT 1.410 1.800 2.990 1.940 ;
+                RECT 1.410 1.290 1.550 1.940 ;
+                RECT 0.690 1.800 1.550 1.940 ;
+                RECT 0.690 1.800 0.830 2.280 ;
+                RECT 2.775 0.395 3.065 0.625 ;
+                RECT 1.335 1.245 1.625 1.475 ;
+                RECT 0.615 2.095 0.905 2.325 ;
         END
     END CIN
     PIN H
@@ -25,7 +38,7 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.915 1.195 1.085 1.525 ;
+                RECT 1.875 1.195 2.045 1.525 ;
         END
     END H
     PIN HN
@@ -33,7 +46,7 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.395 1.195 1.565 1.525 ;
+                RECT 0.915 1.195 1.085 1.525 ;
         END
     END HN
     PIN S
@@ -41,15 +54,12 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.595 0.255 2.765 0.585 ;
+                RECT 0.195 0.255 0.365 0.585 ;
                 RECT 2.595 2.135 2.765 2.465 ;
-                RECT 0.435 1.195 0.605 1.525 ;
-                RECT 2.595 0.255 3.005 0.425 ;
-                RECT 2.835 0.255 3.005 2.465 ;
+                RECT 0.195 0.255 0.365 0.935 ;
+                RECT 0.195 0.765 3.005 0.935 ;
+                RECT 2.835 0.765 3.005 2.465 ;
                 RECT 2.595 2.295 3.005 2.465 ;
-                RECT 0.435 1.785 3.005 1.955 ;
-                RECT 0.435 1.275 0.605 1.955 ;
-                RECT 2.765 0.255 2.835 0.585 ;
                 RECT 2.765 2.135 2.835 2.465 ;
         END
     END S
@@ -89,45 +99,30 @@ MACRO gatelabs__cplsum_1
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 1.155 0.255 1.325 0.585 ;
+            RECT 0.675 0.255 0.845 0.585 ;
             RECT 1.635 0.255 1.805 0.585 ;
-            RECT 2.115 0.255 2.285 0.585 ;
-            RECT 0.195 2.135 0.365 2.465 ;
-            RECT 0.675 2.135 0.845 2.465 ;
-            RECT 1.635 2.135 1.805 2.465 ;
+            RECT 1.155 2.135 1.325 2.465 ;
             RECT 2.115 2.135 2.285 2.465 ;
+            RECT 0.435 1.195 0.605 1.525 ;
             RECT 2.355 1.195 2.525 1.525 ;
             RECT 0.000 -0.085 3.220 0.085 ;
             RECT 0.000 2.635 3.220 2.805 ;
-            RECT 0.675 2.295 0.845 2.805 ;
-            RECT 0.675 2.635 2.285 2.805 ;
-            RECT 2.115 2.295 2.285 2.805 ;
-            RECT 1.155 0.255 1.325 0.595 ;
-            RECT 0.195 2.125 0.365 2.465 ;
-            RECT 1.155 0.425 1.325 0.595 ;
-            RECT 2.355 1.275 2.525 1.445 ;
-            RECT 0.195 2.125 0.365 2.295 ;
             RECT 1.635 0.255 1.805 0.595 ;
-            RECT 1.635 2.125 1.805 2.465 ;
+            RECT 2.355 1.275 2.525 1.955 ;
+            RECT 1.155 1.785 2.525 1.955 ;
+            RECT 1.155 1.785 1.325 2.465 ;
+            RECT 0.435 1.785 1.325 1.955 ;
+            RECT 0.435 1.275 0.605 1.955 ;
             RECT 1.635 0.425 1.805 0.595 ;
-            RECT 1.635 2.125 1.805 2.295 ;
-            RECT 2.115 -0.085 2.285 0.425 ;
+            RECT 2.355 1.275 2.525 1.445 ;
+            RECT 2.115 2.295 2.285 2.805 ;
+            RECT 0.675 -0.085 0.845 0.425 ;
         LAYER met1 ;
-            RECT 1.170 0.440 1.310 1.090 ;
-            RECT 1.170 0.950 2.510 1.090 ;
+            RECT 1.650 0.440 1.790 1.090 ;
+            RECT 1.650 0.950 2.510 1.090 ;
             RECT 2.370 0.950 2.510 1.430 ;
-            RECT 1.890 0.950 2.030 1.940 ;
-            RECT 0.210 1.800 2.030 1.940 ;
-            RECT 0.210 1.800 0.350 2.280 ;
-            RECT 1.095 0.395 1.385 0.625 ;
-            RECT 2.325 1.215 2.555 1.505 ;
-            RECT 0.135 2.095 0.425 2.325 ;
-            RECT 1.650 0.440 1.790 0.750 ;
-            RECT 1.650 0.610 2.990 0.750 ;
-            RECT 2.850 0.610 2.990 2.280 ;
-            RECT 1.650 2.140 2.990 2.280 ;
             RECT 1.575 0.395 1.865 0.625 ;
-            RECT 1.575 2.095 1.865 2.325 ;
+            RECT 2.325 1.215 2.555 1.505 ;
             RECT 2.325 1.090 2.510 1.215 ;
     END
 END gatelabs__cplsum_1

@@ -1,12 +1,18 @@
-# cplsum_1: CPL sum, S = H xor CIN from H, HN (= !H) and CIN.
-# Pass nfets gated by H / HN select CIN / CINN onto PN = !(H xor CIN); the output inverter
-# restores the swing (S = !PN) and a pfet keeper gated by S pulls PN to the rail after an
-# nfet has passed a weak one. CINN comes from the CIN inverter inside the cell.
-# n (one run): the two pass nfets, the CIN inverter, the output inverter.
-# p: the keeper at the left end (beside the pass nfets, which have no pfets), then the CIN
-#    inverter and output inverter pfets over their gates.
+# cplsum_1: CPL-style sum of the hybrid adder, S = H xor CIN from H, HN (= !H) and CIN.
+# The pass network selects by H / HN as in the paper's CPL sum: PN = H ? CIN : !CIN, and an
+# output inverter drives S = !PN. Both branches must deliver a full-swing high to PN:
+#   - H=1: a transmission gate (n gated by H, p gated by HN) passes CIN;
+#   - H=0: a clocked inverter (n stack CIN.HN to VGND, p stack CIN.H to VPWR) drives !CIN,
+#     which replaces the CIN inverter + HN pass nfet of the first version and needs no CINN.
+# The earlier nfet-only pass network left PN at VDD - Vtn(body), about 0.80 V at ss 1.6 V
+# -40 C, barely over the output inverter's threshold: S took ~3 ns to fall (no keeper or
+# output-inverter sizing fixed that; see docs/m1.md). 8 devices, no keeper.
+# n: output inverter (S, PN, VGND), the stack VGND-HN-~XN-CIN-PN, the TG nfet PN-H-CIN.
+# p: the TG pfet CIN-HN-PN, the stack PN-CIN-~XP-H-VPWR, output inverter (VPWR, PN, S).
+# The n and p orders of the HN / CIN / H gates match, so the gate columns are shared; the
+# PN gate of the output inverter is drawn twice (column 1 on n, column 9 on p).
 cell gatelabs__cplsum_1
 template unithd
 pins H:in HN:in CIN:in S:out
-strip n w=0.52 : . . CIN H PN HN CINN CIN VGND PN S
-strip p w=0.55 : PN S VPWR . . . CINN CIN VPWR PN S
+strip n w=0.60 : S PN VGND HN ~XN CIN PN H CIN . .
+strip p w=0.64 : . . CIN HN PN CIN ~XP H VPWR PN S

@@ -14,21 +14,21 @@ CPL sum of the hybrid adder, S = H xor CIN.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| CIN | input | 0.00742 | 0.00736 |
-| H | input | 0.00110 | 0.00107 |
-| HN | input | 0.00065 | 0.00065 |
+| CIN | input | 0.00742 | 0.00762 |
+| H | input | 0.00207 | 0.00204 |
+| HN | input | 0.00131 | 0.00128 |
 | S | output | - | - |
 
-Leakage (average over input states): 0.0170 nW at tt_027C_1v80, 0.0656 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0144 nW at tt_027C_1v80, 0.0615 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 Kit: `sky130_fd_sc_hd__xor2_1` (S = H xor CIN) from its Liberty at tt_025C_1v80 and ss_100C_1v60, same point.
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| CIN->S | tt_027C_1v80 | 0.359 / 0.550 | 0.245 / 0.365 | 0.0500 / 0.0046 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
-| CIN->S | ss_125C_1v60 | 0.582 / 1.442 | 0.363 / 0.902 | 0.0398 / 0.0048 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
-| H->S | tt_027C_1v80 | 0.353 / 0.517 | 0.245 / 0.364 | 0.0482 / -0.0029 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
-| H->S | ss_125C_1v60 | 0.559 / 1.401 | 0.363 / 0.901 | 0.0404 / -0.0014 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
+| CIN->S | tt_027C_1v80 | 0.233 / 0.263 | 0.184 / 0.081 | 0.0285 / 0.0016 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
+| CIN->S | ss_125C_1v60 | 0.337 / 0.380 | 0.258 / 0.125 | 0.0231 / 0.0017 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
+| H->S | tt_027C_1v80 | 0.229 / 0.270 | 0.184 / 0.081 | 0.0265 / -0.0006 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
+| H->S | ss_125C_1v60 | 0.335 / 0.392 | 0.258 / 0.125 | 0.0213 / -0.0002 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
