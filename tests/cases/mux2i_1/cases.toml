@@ -1,0 +1,47 @@
+# Grader cases of lab mux2i_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+#
+# Reference geometry (built from cells/mux2i_1): diffusion contacts on x = 0.28, 0.76,
+# 1.24 (inverters) and 2.20, 2.68, 3.16 (the two TGs), n contacts at y = 0.42, p contacts
+# at y = 2.30, gate contacts at y = 1.36. n: Y VGND SB | A1 M A0; p: Y VPWR SB | A0 M A1.
+
+[[case]]
+name = "reference"
+submission = "../../../cells/mux2i_1"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
+
+# A0 and A1 exchanged (symbolic source, wired as the reference): the same circuit with
+# two pins renamed, so netgen matches the devices but not the pins, and Y is wrong
+# whenever A0 != A1.
+[[case]]
+name = "swapped_inputs"
+submission = "swapped_inputs"
+fails = ["lvs", "sim"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "pin: layout `A0` vs reference `A1`" }
+
+# A 0.20 x 0.45 um met1 island 0.10 um right of the vertical SB wire (x 1.41-1.55) and
+# 0.07 um above the S wire: met1 spacing (m1.2 is 0.14 um).
+[[case]]
+name = "m1_spacing"
+made = "edit"
+edits = [{ op = "add", layer = [68, 20], box = [1.65, 1.50, 1.85, 1.95] }]
+fails = ["drc_magic", "drc_klayout"]
+passes = ["build", "template", "extract", "lvs", "sim"]
+reason = { check = "drc_klayout", contains = "m1.2" }
+
+# The licon joining the A1 nfet's diffusion (column x = 2.20) to net A1 is gone.
+[[case]]
+name = "no_contact"
+made = "edit"
+edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
+fails = ["lvs"]
+passes = ["build", "template", "extract"]
+
+# The unfinished skeleton handed to students: devices, contacts, rails and pin labels,
+# no wiring.
+[[case]]
+name = "skeleton"
+submission = "../../../labs/mux2i_1"
+fails = ["lvs", "sim"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "Netlists do not match" }

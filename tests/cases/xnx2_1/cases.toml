@@ -1,0 +1,49 @@
+# Grader cases of lab xnx2_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+#
+# Reference geometry (built from cells/xnx2_1): diffusion contact column k at
+# x = 0.28 + 0.24 k, n contacts at y = 0.42, p contacts at y = 2.30, gate contacts at
+# y = 1.36. The cross-coupled loads sit on the right: p XN (x 5.08), gate X (5.32),
+# VPWR (5.56), gate XN (5.80), X (6.04).
+
+[[case]]
+name = "reference"
+submission = "../../../cells/xnx2_1"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
+
+# The planted M1 fault: the cross-coupled gate node cut. The poly licon of the XN load's
+# gate (x 5.32, net X) is gone, so that gate floats instead of following X: X keeps its
+# li1 and met1, only the load pfet's gate loses it.
+[[case]]
+name = "xcouple_gate_cut"
+made = "edit"
+edits = [{ op = "remove", layer = [66, 44], box = [5.24, 1.28, 5.40, 1.44] }]
+fails = ["lvs", "sim"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "net: layout `X` vs reference `X`" }
+
+# A 0.20 x 0.45 um met1 island 0.10 um above the B wire (y 1.29-1.43): met1 spacing
+# (m1.2 is 0.14 um).
+[[case]]
+name = "m1_spacing"
+made = "edit"
+edits = [{ op = "add", layer = [68, 20], box = [3.00, 1.53, 3.20, 1.98] }]
+fails = ["drc_magic", "drc_klayout"]
+passes = ["build", "template", "extract", "lvs", "sim"]
+reason = { check = "drc_klayout", contains = "m1.2" }
+
+# The licon joining the X pull-down stacks' shared drain (n, x 1.72) to net X is gone.
+[[case]]
+name = "no_contact"
+made = "edit"
+edits = [{ op = "remove", layer = [66, 44], box = [1.64, 0.34, 1.80, 0.50] }]
+fails = ["lvs"]
+passes = ["build", "template", "extract"]
+
+# The unfinished skeleton handed to students: devices, contacts, rails and pin labels,
+# no wiring.
+[[case]]
+name = "skeleton"
+submission = "../../../labs/xnx2_1"
+fails = ["lvs", "sim"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "Netlists do not match" }

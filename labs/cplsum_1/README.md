@@ -1,0 +1,58 @@
+# Lab cplsum_1: the CPL sum of a hybrid adder
+
+Draw `gatelabs__cplsum_1` in the sky130 `unithd` frame (2.72 um high, whole 0.46 um sites
+wide, VGND and VPWR met1 rails 0.48 um wide):
+
+    S = H xor CIN          (HN = !H, always)
+
+The pass network selects by H and HN as in a CPL sum: while H = 1 a transmission gate (nfet
+gated by H, pfet by HN) passes CIN onto the internal node PN; while H = 0 a clocked
+inverter (n stack CIN.HN to VGND, p stack CIN.H to VPWR) drives !CIN onto it. So
+PN = !(H xor CIN), and an output inverter drives S = !PN. HN is always driven as the
+complement of H; the other two states are never used. Both branches drive PN rail to
+rail and S comes from a static inverter, so S must reach full swing (the reference
+reaches the rails at both corners).
+
+## What to do
+
+Start from the skeleton in this folder:
+
+- `skeleton.sym`: the reference's eight devices placed (n w=0.60, p w=0.64, L=0.15). n:
+  the output inverter (S, PN, VGND), the clocked inverter's stack VGND-HN-CIN-PN and the
+  TG nfet PN-H-CIN; p: the TG pfet CIN-HN-PN, the stack PN-CIN-H-VPWR and the output
+  inverter. Stack middles are uncontacted; the HN, CIN and H gate columns are shared by
+  n and p, and the output inverter's PN gate is drawn twice (column 1 on n, 9 on p).
+- `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
+  and pin labels, and fails LVS.
+
+Write the router script: `router maze`, an `order`, and `cost`, `block` or `fixed` lines
+where the router needs help. Save the two files as `cplsum_1.sym` and `cplsum_1.route` in
+one folder and look at the result with `gatelabs build <folder>`. A `.mag` or `.gds` is
+accepted too (pins on li1, VPWR/VGND on met1, implants across the full cell width).
+
+## Running the grader
+
+    gatelabs grade --lab cplsum_1 my_cplsum_1/             # a folder with cplsum_1.sym + cplsum_1.route
+    gatelabs grade --lab cplsum_1 gatelabs__cplsum_1.mag   # or a .mag, or a .gds
+    gatelabs grade --lab cplsum_1 my_cplsum_1/ --json      # machine-readable
+    gatelabs grade --lab cplsum_1 submissions/            # a whole class: gradebook.csv beside it
+
+The exit status is 0 only when every check passes. Reports (`report.txt`, `report.json`),
+scratch files and DRC pictures land in `build/grade/cplsum_1/<submission>/` (`--out` moves
+them).
+
+## The checks
+
+Each check scores 0 to 1 and says why; 1 passes. A check that needs an earlier one
+(everything needs `build`; `lvs` and `sim` need `extract`) scores 0 with "not run" when
+that one produced nothing.
+
+| check | what it means |
+|---|---|
+| build | The submission becomes a GDS whose cell is `gatelabs__cplsum_1`: the symbolic source builds and routes (parse errors give file:line), or Magic reads the .mag, or the .gds reads. |
+| template | The unithd frame: areaid.standardc at (0, 0), 2.72 um high, whole sites wide, both met1 rails, VPWR/VGND on met1, the pins H, HN, CIN, S labelled on li1 and no other li1 labels. |
+| drc_magic | Magic DRC (`drc(full)`) with the cell between two kit tap cells and in a two-row abutment array; names the rules, counts, first places, and draws a PNG when it fails. |
+| drc_klayout | The same placements through the kit's KLayout deck (FEOL, BEOL, off-grid). |
+| extract | Magic extracts devices, C, and R+C; fails when a pin of the reference netlist is missing. |
+| lvs | netgen against `cells/cplsum_1/cplsum_1.cdl`: every device, net and pin must match. A failure lists the nets, devices and pins that differ. |
+| sim | The R+C netlist in ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V over every legal input vector (HN = !H), 50 ps edges, 5 fF on each output, 2 ns per vector; S compared with `cells/cplsum_1/cplsum_1.v` under iverilog at full swing (a 0 at most 10 % of VDD, a 1 at least 90 %). Scored as the share of right output levels. |
