@@ -20,6 +20,24 @@ Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (si
 `make bench` (router benchmark), `make block` (the OpenROAD block), `make temps` (Liberty for
 every corner).
 
+## For course staff: the M1 labs
+
+Five labs, each a reference cell in `cells/<lab>/` and a student skeleton plus lab sheet in
+`labs/<lab>/`: `tg_1` (transmission gate), `mux2i_1` (TG 2:1 mux, inverted output),
+`xnx2_1` (DCVSL XOR/XNOR), `cplsum_1` (CPL-style sum), `tgmaj_1` (TG carry).
+
+    cargo build --release
+    ./target/release/gatelabs grade --lab mux2i_1 student_dir/      # one submission
+    ./target/release/gatelabs grade --lab mux2i_1 class/ --csv book.csv   # a folder, in parallel
+
+A submission is a completed `<lab>.sym` + `<lab>.route`, or a `.mag`/`.gds` drawn in Magic
+or KLayout. Checks: build, template, Magic DRC and the kit KLayout deck (between taps and
+in an abutment array; a PNG with the markers on failure), extraction, netgen LVS against
+the lab's CDL, and one ngspice session per cell on the extracted netlist at tt 27 C and
+ss 125 C with every input vector, compared with the lab's Verilog model run in iverilog.
+`--json` for machines; exit status 0 only when every check passes. About 6 s per
+submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
+
 ## Layout of the repository
 
 - `cells/<cell>/<cell>.<view>`: every view of a cell in one folder, like the kit's tree:
@@ -35,7 +53,11 @@ every corner).
 - `labs/<lab>/`: the student skeleton and the lab sheet.
 - `tests/cases/`: project-written submissions (reference and damaged); `tests/fixtures/`:
   files taken from elsewhere.
-- `docs/`: measurements and benchmark reports.
+- `lib/`: Liberty per corner (`gatelabs__tt_027C_1v80.lib`, ...) from our own ngspice runs
+  on the extracted netlists; `make temps` regenerates all nine corners.
+- `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
+  cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`).
+- `docs/`: measurements (`m1.md`) and benchmark reports (`bench/`).
 
 ## The template
 
