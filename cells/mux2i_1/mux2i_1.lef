@@ -148,6 +148,16 @@ MACRO gatelabs__mux2i_1
             RECT 2.775 1.245 3.065 1.475 ;
             RECT 0.690 0.580 0.875 0.705 ;
             RECT 1.410 1.165 1.595 1.290 ;
+        LAYER mcon ;
+            RECT 0.195 0.425 0.365 0.595 ;
+            RECT 0.195 2.125 0.365 2.295 ;
+            RECT 3.315 0.425 3.485 0.595 ;
+            RECT 2.115 2.125 2.285 2.295 ;
+            RECT 2.595 0.425 2.765 0.595 ;
+            RECT 0.675 0.765 0.845 0.935 ;
+            RECT 1.395 0.935 1.565 1.105 ;
+            RECT 1.395 2.125 1.565 2.295 ;
+            RECT 2.835 1.275 3.005 1.445 ;
     END
 END gatelabs__mux2i_1
 END LIBRARY

@@ -97,6 +97,9 @@ MACRO gatelabs__tg_1
         LAYER li1 ;
             RECT 0.000 -0.085 1.840 0.085 ;
             RECT 0.000 2.635 1.840 2.805 ;
+        LAYER mcon ;
+            RECT 0.195 0.595 0.365 0.765 ;
+            RECT 1.395 2.125 1.565 2.295 ;
     END
 END gatelabs__tg_1
 END LIBRARY

@@ -118,6 +118,11 @@ MACRO gatelabs__tgmaj_1
         LAYER li1 ;
             RECT 0.000 -0.085 2.300 0.085 ;
             RECT 0.000 2.635 2.300 2.805 ;
+        LAYER mcon ;
+            RECT 1.635 0.425 1.805 0.595 ;
+            RECT 0.435 2.125 0.605 2.295 ;
+            RECT 1.155 0.425 1.325 0.595 ;
+            RECT 0.195 0.595 0.365 0.765 ;
     END
 END gatelabs__tgmaj_1
 END LIBRARY

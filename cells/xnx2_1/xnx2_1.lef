@@ -172,6 +172,18 @@ MACRO gatelabs__xnx2_1
             RECT 0.885 1.215 1.115 1.505 ;
             RECT 2.535 2.095 2.825 2.325 ;
             RECT 0.885 1.090 1.070 1.215 ;
+        LAYER mcon ;
+            RECT 1.875 1.275 2.045 1.445 ;
+            RECT 3.795 1.275 3.965 1.445 ;
+            RECT 4.755 1.275 4.925 1.445 ;
+            RECT 0.195 0.425 0.365 0.595 ;
+            RECT 0.915 1.275 1.085 1.445 ;
+            RECT 2.595 2.125 2.765 2.295 ;
+            RECT 3.555 0.425 3.725 0.595 ;
+            RECT 5.715 1.275 5.885 1.445 ;
+            RECT 4.995 2.125 5.165 2.295 ;
+            RECT 1.635 0.425 1.805 0.595 ;
+            RECT 5.235 1.275 5.405 1.445 ;
     END
 END gatelabs__xnx2_1
 END LIBRARY

@@ -1,7 +1,8 @@
 //! LEF writer (lef21): the macro is derived from the drawn shapes. SIZE and SITE come
 //! from the template, signal pins from the li1 shapes of each pin net (with the net's
 //! met1 straps), supply pins from
-//! the met1 rails, wells from the template, and everything else on li1/met1 becomes OBS.
+//! the met1 rails, wells from the template, and everything else on li1/met1 (and the
+//! cells' own mcon cuts) becomes OBS.
 use crate::layout::{Layout, Rect};
 use crate::symbolic::PinDirection;
 use crate::tech::{Layer, RailUse};
@@ -99,6 +100,17 @@ pub fn to_macro(layout: &Layout, directions: &[(String, PinDirection)]) -> LefMa
         if !rects.is_empty() {
             obs.push(layer_geometries(layer.lef_name().unwrap(), &rects));
         }
+    }
+    // Our own li1-met1 cuts off the rails: a block router's via cut must keep ct.2
+    // spacing from them, and one landing on top of them would merge into a non-square cut.
+    let cuts: Vec<Rect> = layout
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Mcon && !s.net.as_deref().is_some_and(is_rail))
+        .map(|s| s.rect)
+        .collect();
+    if !cuts.is_empty() {
+        obs.push(layer_geometries("mcon", &cuts));
     }
     LefMacro {
         name: layout.name.clone(),

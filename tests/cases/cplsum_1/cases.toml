@@ -10,12 +10,12 @@ name = "reference"
 submission = "../../../cells/cplsum_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
-# A 0.20 x 0.45 um met1 island 0.10 um below the CIN wire (y 1.80-1.94): met1 spacing
-# (m1.2 is 0.14 um).
+# A 0.20 x 0.45 um met1 island 0.10 um below the CIN wire (y 0.95-1.09) and 0.06-0.08 um
+# beside two vertical met1 wires: met1 spacing (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [0.55, 1.25, 0.75, 1.70] }]
+edits = [{ op = "add", layer = [68, 20], box = [1.85, 0.40, 2.05, 0.85] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }

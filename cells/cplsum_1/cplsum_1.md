@@ -14,9 +14,9 @@ CPL sum of the hybrid adder, S = H xor CIN.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| CIN | input | 0.00742 | 0.00762 |
-| H | input | 0.00207 | 0.00204 |
-| HN | input | 0.00131 | 0.00128 |
+| CIN | input | 0.00727 | 0.00747 |
+| H | input | 0.00203 | 0.00199 |
+| HN | input | 0.00132 | 0.00129 |
 | S | output | - | - |
 
 Leakage (average over input states): 0.0144 nW at tt_027C_1v80, 0.0615 nW at ss_125C_1v60.
@@ -26,9 +26,9 @@ Kit: `sky130_fd_sc_hd__xor2_1` (S = H xor CIN) from its Liberty at tt_025C_1v80 
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| CIN->S | tt_027C_1v80 | 0.233 / 0.263 | 0.184 / 0.081 | 0.0285 / 0.0016 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
-| CIN->S | ss_125C_1v60 | 0.337 / 0.380 | 0.258 / 0.125 | 0.0231 / 0.0017 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
-| H->S | tt_027C_1v80 | 0.229 / 0.270 | 0.184 / 0.081 | 0.0265 / -0.0006 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
-| H->S | ss_125C_1v60 | 0.335 / 0.392 | 0.258 / 0.125 | 0.0213 / -0.0002 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
+| CIN->S | tt_027C_1v80 | 0.235 / 0.269 | 0.184 / 0.082 | 0.0284 / 0.0011 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
+| CIN->S | ss_125C_1v60 | 0.340 / 0.389 | 0.258 / 0.126 | 0.0230 / 0.0013 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
+| H->S | tt_027C_1v80 | 0.231 / 0.276 | 0.184 / 0.082 | 0.0269 / -0.0005 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
+| H->S | ss_125C_1v60 | 0.338 / 0.401 | 0.258 / 0.126 | 0.0216 / -0.0002 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
