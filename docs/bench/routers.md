@@ -36,4 +36,19 @@ Reading the numbers:
   rejecting every row on both layers (plus rip-up rounds). In cells, where tracks are
   short and blockages are structured, it is the cheaper router.
 
-Lab-cell timings: to be added.
+Lab cells (`cargo bench --bench routers`, last table): parse, generate and route each
+reference cell from its `.sym` and `.route`, best of five runs, one core, measured while
+a CI run used two other cores:
+
+| cell | generate + route ms | nets routed |
+|---|---|---|
+| cplsum_1 | 1.10 | 7 |
+| mux2i_1 | 7.47 | 8 |
+| tg_1 | 0.35 | 4 |
+| tgmaj_1 | 0.47 | 5 |
+| xnx2_1 | 11.98 | 8 |
+| all five | 21.4 | |
+
+All lab cells route together in about 21 ms on one core, well inside the one-second
+target. mux2i_1 and xnx2_1 cost most because their first pass (no pin landings reserved)
+leaves a pin unreachable and the cell is routed again with landings reserved.
