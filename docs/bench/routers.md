@@ -1,7 +1,7 @@
 # Router benchmark
 
 `cargo bench --bench routers` (source: `benches/routers.rs`, plain `std::time`, release
-profile, no `-march=native`). Measured on an 8-core Intel Xeon VM, single-threaded.
+profile, default target CPU). Measured on an 8-core Intel Xeon VM, single-threaded.
 
 Setup per grid size: square grid of `side x side` nodes at pitch 340 nm (x) by 240 nm (y),
 SKY130 rules, default costs (`length 1/nm, bend 100, via 1000, met1 +1/nm`), 10% of nodes
