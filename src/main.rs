@@ -48,7 +48,7 @@ fn main() -> ExitCode {
             eprintln!("built {} in {:.2} s", src.short_name, t.elapsed().as_secs_f64());
             Ok::<(), anyhow::Error>(())
         }),
-        Command::Signoff { cells, built, out } => signoff(&cells, &built, &out),
+        Command::Signoff { cells, built, out } => gatelabs::signoff::cell::sign_off_cells(&cells, &built, &out),
         Command::Grade(args) => gatelabs::grade::run(&args),
         Command::Characterize(args) => gatelabs::views::library::run_command(&args),
         Command::Datasheet(args) => gatelabs::views::datasheet::run_command(&args),
@@ -59,42 +59,5 @@ fn main() -> ExitCode {
             eprintln!("error: {e:#}");
             ExitCode::FAILURE
         }
-    }
-}
-
-fn signoff(cells: &[PathBuf], built: &std::path::Path, out: &std::path::Path) -> anyhow::Result<()> {
-    use rayon::prelude::*;
-    let results: Vec<(String, anyhow::Result<gatelabs::signoff::cell::CellSignoff>)> = cells
-        .par_iter()
-        .map(|dir| {
-            let src = CellSources::new(dir);
-            let name = src.short_name.clone();
-            let gds = built.join(&name).join(format!("{name}.gds"));
-            let top = format!("gatelabs__{name}");
-            let r = gatelabs::signoff::cell::sign_off(&gds, &top, &src.view("cdl"), &out.join(&name)).map_err(anyhow::Error::from);
-            eprintln!("signed off {name}");
-            (name, r)
-        })
-        .collect();
-    let mut failed = Vec::new();
-    for (name, r) in results {
-        match r {
-            Ok(report) => {
-                println!("{name}: {}\n{}", if report.passed() { "PASS" } else { "FAIL" }, report.summary());
-                if !report.passed() {
-                    failed.push(name);
-                }
-            }
-            Err(e) => {
-                println!("{name}: FAIL\n  {e:#}");
-                failed.push(name);
-            }
-        }
-    }
-    if failed.is_empty() {
-        println!("sign-off: all {} cells pass", cells.len());
-        Ok(())
-    } else {
-        anyhow::bail!("sign-off failed for: {}", failed.join(", "))
     }
 }

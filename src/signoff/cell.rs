@@ -3,7 +3,7 @@
 //! against the kit. Every stage's time is kept so slow stages show up in CI logs.
 use super::{abutment_array, extract, klayout_drc, lvs, magic_drc, tap_wrap, xor_against_kit, DrcReport, LvsReport, XorReport};
 use serde::Serialize;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::time::{Duration, Instant};
 
 const LIMIT: Duration = Duration::from_secs(180);
@@ -66,4 +66,43 @@ pub fn sign_off(gds: &Path, top: &str, cdl: &Path, out: &Path) -> super::Result<
     let xor = xor_against_kit(gds, top, LIMIT)?;
     timed("XOR", t);
     Ok(CellSignoff { top: top.to_string(), drc, lvs, xor, stage_seconds })
+}
+
+/// Sign off every cell folder in `cells` (views read from `built/<cell>/`, tool output
+/// under `out/<cell>/`) in parallel, print one block per cell, and fail if any cell fails.
+pub fn sign_off_cells(cells: &[PathBuf], built: &Path, out: &Path) -> anyhow::Result<()> {
+    use rayon::prelude::*;
+    let results: Vec<(String, anyhow::Result<CellSignoff>)> = cells
+        .par_iter()
+        .map(|dir| {
+            let src = crate::build::CellSources::new(dir);
+            let name = src.short_name.clone();
+            let gds = built.join(&name).join(format!("{name}.gds"));
+            let top = format!("gatelabs__{name}");
+            let r = sign_off(&gds, &top, &src.view("cdl"), &out.join(&name)).map_err(anyhow::Error::from);
+            eprintln!("signed off {name}");
+            (name, r)
+        })
+        .collect();
+    let mut failed = Vec::new();
+    for (name, r) in results {
+        match r {
+            Ok(report) => {
+                println!("{name}: {}\n{}", if report.passed() { "PASS" } else { "FAIL" }, report.summary());
+                if !report.passed() {
+                    failed.push(name);
+                }
+            }
+            Err(e) => {
+                println!("{name}: FAIL\n  {e:#}");
+                failed.push(name);
+            }
+        }
+    }
+    if failed.is_empty() {
+        println!("sign-off: all {} cells pass", cells.len());
+        Ok(())
+    } else {
+        anyhow::bail!("sign-off failed for: {}", failed.join(", "))
+    }
 }
