@@ -16,6 +16,10 @@ Run the tests (what CI runs through `.ci/run`):
 
     make test
 
+`make test` prints each stage's wall time; from a fresh clone it took 485 s pinned to
+two cores (integration tests 237 s, the OpenROAD block and its damaged copy about 50 s
+each) and about 5 minutes on eight.
+
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmark), `make block` (the OpenROAD block), `make temps` (Liberty for
 every corner).
