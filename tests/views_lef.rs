@@ -2,25 +2,15 @@
 //! lie on drawn shapes of their nets in a freshly built GDS, and damaged copies are caught:
 //! tg_1's A pin rectangle moved to empty space, and moved onto the Y net.
 use gatelabs::build::CellSources;
-use gatelabs::views::cell::{cells_with_lef, lef_size};
+use gatelabs::views::cell::lef_size;
 use gatelabs::views::cell_name;
 use gatelabs::views::lef_check::{self, Box2};
 use std::path::{Path, PathBuf};
+#[path = "views_support.rs"]
+mod views_support;
+use views_support::{covered_cells, root};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
-/// Cells with a committed `.lef`, or the comma-separated list in `GATELABS_VIEWS_CELLS`.
-fn covered_cells() -> Vec<PathBuf> {
-    match std::env::var("GATELABS_VIEWS_CELLS") {
-        Ok(list) => list
-            .split(',')
-            .map(|c| root().join("cells").join(c.trim()))
-            .collect(),
-        Err(_) => cells_with_lef(&root().join("cells")),
-    }
-}
 
 fn tmp(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_TARGET_TMPDIR"))

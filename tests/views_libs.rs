@@ -11,7 +11,7 @@ use gatelabs::charz::runner::{all_jobs, characterize_all, write_libraries};
 use gatelabs::charz::table::TableSize;
 use gatelabs::charz::{CellSpec, CharOptions, OutputSpec, SupplyPins};
 use gatelabs::tool;
-use gatelabs::views::cell::{cells_with_lef, PreparedCell};
+use gatelabs::views::cell::PreparedCell;
 use gatelabs::views::datasheet_corners;
 use gatelabs::views::library::{
     characterize_cells, prepare_cells, production_options, write_outputs,
@@ -20,10 +20,10 @@ use gatelabs::views::passgate;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 use std::time::{Duration, Instant};
+#[path = "views_support.rs"]
+mod views_support;
+use views_support::{covered_cells, root};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
 fn lib_dir() -> PathBuf {
     root().join("lib")
@@ -31,18 +31,6 @@ fn lib_dir() -> PathBuf {
 
 fn tmp(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name)
-}
-
-/// The cells covered: those with a committed `.lef`, or for a local look before the LEFs are
-/// committed, the comma-separated list in `GATELABS_VIEWS_CELLS` (e.g. `tg_1,mux2i_1`).
-fn covered_cells() -> Vec<PathBuf> {
-    match std::env::var("GATELABS_VIEWS_CELLS") {
-        Ok(list) => list
-            .split(',')
-            .map(|c| root().join("cells").join(c.trim()))
-            .collect(),
-        Err(_) => cells_with_lef(&root().join("cells")),
-    }
 }
 
 struct Fixture {

@@ -8,23 +8,13 @@ use gatelabs::charz::function::{all_states, Expr};
 use gatelabs::charz::liberty_reader::Group;
 use gatelabs::charz::verilog::check_model;
 use gatelabs::charz::{CellSpec, OutputSpec, SupplyPins};
-use gatelabs::views::cell::{cells_with_lef, CellView};
+use gatelabs::views::cell::CellView;
 use std::path::PathBuf;
+#[path = "views_support.rs"]
+mod views_support;
+use views_support::{covered_cells, root};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
-/// Cells with a committed `.lef`, or the comma-separated list in `GATELABS_VIEWS_CELLS`.
-fn covered_cells() -> Vec<PathBuf> {
-    match std::env::var("GATELABS_VIEWS_CELLS") {
-        Ok(list) => list
-            .split(',')
-            .map(|c| root().join("cells").join(c.trim()))
-            .collect(),
-        Err(_) => cells_with_lef(&root().join("cells")),
-    }
-}
 
 #[test]
 fn verilog_models_match_the_liberty_functions_on_every_vector() {
