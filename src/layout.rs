@@ -191,8 +191,14 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
             shapes.push(Shape { layer: Layer::Li1, rect: li, net: Some(net.clone()) });
             terminal_rects.push((net, li));
         }
+        // The gate contacts' NPC, unless the template's band already encloses it, is kept
+        // back from the side edges (tech::EDGE_LAYERS) and merges with that band.
         let npc_half = licon_half + r.npc_encl_licon;
-        shapes.push(Shape { layer: Layer::Npc, rect: place(Rect::new(0, pad_y - npc_half, width, pad_y + npc_half)), net: None });
+        let (band_lo, band_hi) = tech::NPC_BAND;
+        if pad_y - npc_half < band_lo || pad_y + npc_half > band_hi {
+            let keepback = tech::edge_layer(Layer::Npc).keepback;
+            shapes.push(Shape { layer: Layer::Npc, rect: place(Rect::new(keepback, pad_y - npc_half, width - keepback, pad_y + npc_half)), net: None });
+        }
         if strips.iter().any(|s| s.device == tech::Device::NfetLvt) {
             return Err(fail(strips[0].line, "nfet_01v8_lvt strips are not drawn yet (lvtn implant pending)".into()));
         }
@@ -266,7 +272,11 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         }
     }
     pins.extend(["VPB".to_string(), "VNB".to_string()]);
-    Ok(Layout { name: cell.name.clone(), template, width, shapes, labels, pins, xs, ys, terminals })
+    let layout = Layout { name: cell.name.clone(), template, width, shapes, labels, pins, xs, ys, terminals };
+    if let Some(broken) = layout.edge_rule_breaks().first() {
+        return Err(fail(1, format!("generator breaks the abutment rule: {broken}")));
+    }
+    Ok(layout)
 }
 
 fn gate_pad_row(shapes: &[Shape], licon: &Shape) -> bool {
@@ -395,6 +405,30 @@ impl Layout {
         }
     }
 
+    /// Shapes that break the abutment rule ([`tech::EDGE_LAYERS`]): on an edge layer,
+    /// neither one of the template's full-width bands nor kept back from both side edges.
+    pub fn edge_rule_breaks(&self) -> Vec<String> {
+        let t = &self.template;
+        let bands: Vec<(Layer, i64, i64, i64)> = t
+            .implants
+            .iter()
+            .map(|&(layer, y0, y1)| (layer, y0, y1, 0))
+            .chain(t.nwells.iter().map(|&(y0, y1)| (Layer::Nwell, y0, y1, t.well_overhang)))
+            .collect();
+        let mut breaks = Vec::new();
+        for edge in tech::EDGE_LAYERS {
+            for s in self.shapes.iter().filter(|s| s.layer == edge.layer) {
+                let r = s.rect;
+                let band = bands.iter().any(|&(layer, y0, y1, past)| layer == edge.layer && r == Rect::new(-past, y0, self.width + past, y1));
+                let kept_back = r.x0 >= edge.keepback && r.x1 <= self.width - edge.keepback;
+                if !band && !kept_back {
+                    breaks.push(format!("{} shape {r:?} is neither a template band nor {} um inside the side edges", edge.layer.name(), edge.keepback as f64 / 1e3));
+                }
+            }
+        }
+        breaks
+    }
+
     /// Shapes on `layer` belonging to `net`.
     pub fn net_shapes<'a>(&'a self, layer: Layer, net: &'a str) -> impl Iterator<Item = &'a Shape> + 'a {
         self.shapes.iter().filter(move |s| s.layer == layer && s.net.as_deref() == Some(net))
@@ -439,6 +473,19 @@ mod tests {
         let added: Vec<_> = l.shapes[n + 3..].iter().map(|s| s.rect).collect();
         assert!(added.contains(&Rect::new(1325, 2135, 1395, 2465)), "{added:?}");
         assert!(added.iter().all(|r| r.x1 <= 1565), "{added:?}");
+    }
+
+    #[test]
+    fn edge_layers_follow_the_abutment_rule_and_a_stray_band_is_caught() {
+        let mut l = tg();
+        assert_eq!(l.edge_rule_breaks(), Vec::<String>::new());
+        let npc: Vec<Rect> = l.shapes.iter().filter(|s| s.layer == Layer::Npc).map(|s| s.rect).collect();
+        assert!(npc.contains(&Rect::new(0, tech::NPC_BAND.0, l.width, tech::NPC_BAND.1)), "{npc:?}");
+        // The band of the first cells, centred on their gate contacts, reached both side edges.
+        l.shapes.push(Shape { layer: Layer::Npc, rect: Rect::new(0, 1175, l.width, 1545), net: None });
+        let breaks = l.edge_rule_breaks();
+        assert_eq!(breaks.len(), 1, "{breaks:?}");
+        assert!(breaks[0].starts_with("npc shape"), "{breaks:?}");
     }
 
     #[test]

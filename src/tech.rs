@@ -261,6 +261,16 @@ pub struct Rules {
     pub met2_encl_via_end: i64,
     /// nsd.1 / psd.1 / hvtp.1 / lvtn.1: implant and threshold-layer width.
     pub implant_width: i64,
+    /// nsd.2 / psd.2 / hvtp.2 / lvtn.2: implant and threshold-layer spacing.
+    pub implant_space: i64,
+    /// npc.1 / npc.2: NPC width and spacing.
+    pub npc_width: i64,
+    pub npc_space: i64,
+    /// licon.4: licon on diff to NPC spacing.
+    pub npc_diff_licon_space: i64,
+    /// nwell.1 / nwell.2a: nwell width and spacing.
+    pub nwell_width: i64,
+    pub nwell_space: i64,
     /// Library rule (not a kit rule): nfet width at least 0.36 um.
     pub nfet_min_w: i64,
     /// Library rule: gate length at least 0.15 um.
@@ -306,6 +316,12 @@ pub const RULES: Rules = Rules {
     met2_encl_via: 55,
     met2_encl_via_end: 85,
     implant_width: 380,
+    implant_space: 380,
+    npc_width: 270,
+    npc_space: 270,
+    npc_diff_licon_space: 90,
+    nwell_width: 840,
+    nwell_space: 1270,
     nfet_min_w: 360,
     min_l: 150,
 };
@@ -328,7 +344,7 @@ pub struct Template {
     /// Well regions: nwell bands (y0, y1) drawn across the cell and `well_overhang` past its sides.
     pub nwells: Vec<(i64, i64)>,
     pub well_overhang: i64,
-    /// Implant bands across the cell: (layer, y0, y1).
+    /// Implant and marker bands across the full cell width: (layer, y0, y1); see [`EDGE_LAYERS`].
     pub implants: Vec<(Layer, i64, i64)>,
     /// Device rows: where n and p diffusion may sit.
     pub rows: Vec<DeviceRow>,
@@ -379,6 +395,57 @@ pub mod grid {
     }
 }
 
+/// Top of the n diffusion: licon.4 below the NPC band (the kit's 0.65 um nfets end here too).
+const NDIFF_LIMIT: i64 = NPC_BAND.0 - RULES.npc_diff_licon_space;
+
+/// The full-width NPC band of a single-height row, row-local y (see [`EDGE_LAYERS`]).
+pub const NPC_BAND: (i64, i64) = (975, 1345);
+
+/// One layer of the abutment rule: its kit width and spacing rules, and how far its
+/// shapes other than the template's full-width bands stay inside the side edges.
+#[derive(Debug, Clone, Copy)]
+pub struct EdgeLayer {
+    pub layer: Layer,
+    pub width: i64,
+    pub space: i64,
+    pub keepback: i64,
+}
+
+/// The abutment rule for every implant and marker layer that can reach a side edge.
+///
+/// Where two cells abut, their shapes on these layers merge at the shared edge; a band
+/// meeting a neighbour's band at another height necks below the layer's width (our first
+/// cells centred NPC on their own gate contacts and showed npc.1 necks of 0.17-0.20 um
+/// beside kit cells). So on these layers a cell draws exactly the template's bands
+/// ([`Template::implants`], [`Template::nwells`]) across its full width, at the heights
+/// most kit cells show at their side edges, and keeps every other shape `keepback`
+/// inside both side edges.
+///
+/// Kit evidence, side edges of the 437 framed `sky130_fd_sc_hd` cells (the rest of each
+/// count is mostly double-height cells and taps; `abut_screen.py` checks all of them):
+/// - npc 0.975-1.345 um on 398 right and 363 left edges, 10 cells draw none at an edge;
+///   kit nfets end at 0.885 um (0.65 um wide), licon.4 (0.09) below the band;
+/// - nsdm -0.19-1.015 on 425 / 425; psdm 1.355-2.91 on 399 right / 349 left;
+/// - hvtp 1.25-2.72 on 430 / 430; nwell 1.305-2.91 past both sides by 0.19 on 430 / 430;
+/// - lvtn: no hd cell draws any, so half of lvtn.2 kept back from each side suffices
+///   for two of our cells to abut.
+///
+/// Keepbacks: npc.2 / nsd.2 / psd.2 / hvtp.2 / nwell.2a in full, since a kit neighbour
+/// may draw these layers right up to the edge.
+pub const EDGE_LAYERS: [EdgeLayer; 6] = [
+    EdgeLayer { layer: Layer::Npc, width: RULES.npc_width, space: RULES.npc_space, keepback: RULES.npc_space },
+    EdgeLayer { layer: Layer::Nsdm, width: RULES.implant_width, space: RULES.implant_space, keepback: RULES.implant_space },
+    EdgeLayer { layer: Layer::Psdm, width: RULES.implant_width, space: RULES.implant_space, keepback: RULES.implant_space },
+    EdgeLayer { layer: Layer::Hvtp, width: RULES.implant_width, space: RULES.implant_space, keepback: RULES.implant_space },
+    EdgeLayer { layer: Layer::Lvtn, width: RULES.implant_width, space: RULES.implant_space, keepback: RULES.implant_space / 2 },
+    EdgeLayer { layer: Layer::Nwell, width: RULES.nwell_width, space: RULES.nwell_space, keepback: RULES.nwell_space },
+];
+
+/// The abutment rule of `layer`; panics for a layer that is not an edge layer.
+pub fn edge_layer(layer: Layer) -> EdgeLayer {
+    *EDGE_LAYERS.iter().find(|e| e.layer == layer).unwrap_or_else(|| panic!("{} is not an edge layer", layer.name()))
+}
+
 /// The single-height unithd template that abuts sky130_fd_sc_hd.
 pub fn unithd() -> Template {
     Template {
@@ -393,8 +460,8 @@ pub fn unithd() -> Template {
         li_rail_half: 85,
         nwells: vec![(1305, 2910)],
         well_overhang: 190,
-        implants: vec![(Layer::Nsdm, -190, 1015), (Layer::Psdm, 1355, 2910), (Layer::Hvtp, 1250, 2720)],
-        rows: vec![DeviceRow { ndiff_base: 235, ndiff_limit: 965, pdiff_base: 2485, pdiff_limit: 1485, dir: 1 }],
+        implants: vec![(Layer::Nsdm, -190, 1015), (Layer::Psdm, 1355, 2910), (Layer::Hvtp, 1250, 2720), (Layer::Npc, NPC_BAND.0, NPC_BAND.1)],
+        rows: vec![DeviceRow { ndiff_base: 235, ndiff_limit: NDIFF_LIMIT, pdiff_base: 2485, pdiff_limit: 1485, dir: 1 }],
     }
 }
 
@@ -421,12 +488,14 @@ pub fn double_height() -> Template {
             (Layer::Psdm, 1355, 2 * h - 1355),
             (Layer::Nsdm, 2 * h - 1015, 2 * h + 190),
             (Layer::Hvtp, 1250, 2 * h - 1250),
+            (Layer::Npc, NPC_BAND.0, NPC_BAND.1),
+            (Layer::Npc, 2 * h - NPC_BAND.1, 2 * h - NPC_BAND.0),
         ],
         rows: vec![
-            DeviceRow { ndiff_base: 235, ndiff_limit: 965, pdiff_base: 2485, pdiff_limit: 1485, dir: 1 },
+            DeviceRow { ndiff_base: 235, ndiff_limit: NDIFF_LIMIT, pdiff_base: 2485, pdiff_limit: 1485, dir: 1 },
             DeviceRow {
                 ndiff_base: 2 * h - 235,
-                ndiff_limit: 2 * h - 965,
+                ndiff_limit: 2 * h - NDIFF_LIMIT,
                 pdiff_base: h + 235,
                 pdiff_limit: 2 * h - 1485,
                 dir: -1,

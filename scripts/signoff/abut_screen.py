@@ -1,0 +1,182 @@
+"""Abutment screen: every side edge of every kit cell against every side edge of our
+cells (and ours against each other), on the edge layers (NPC, implants, threshold
+layers, nwell) with their width and spacing rules; plus the distinct kit edge profiles
+and a small set of kit cells covering all of them, for the full decks to run on.
+
+A junction is (left cell, the side it shows) | (right cell, the side it shows); a cell
+shows its left side on the right when mirrored. Mirroring the whole junction changes no
+rule, so four junctions per pair of cells cover every placement in one row. A cell
+taller than its neighbour meets a stack of neighbours, every other one flipped, like rows.
+Only geometry within a window of the edge takes part; an error counts when the junction
+makes it (it is not in either side alone) and it lies within reach of the edge.
+
+usage: abut_screen.py KIT_GDS SPEC_JSON
+SPEC_JSON: {"layers": [{"name", "gds": [l, d], "width", "space"}] (nm),
+            "row_height": nm, "cells": [[gds, top], ...], "details": path}
+prints: SIGNOFF_RESULT {"kit_cells", "profiles", "cover", "junctions", "failures", ...};
+the full list of failing junctions goes to `details` (JSON).
+"""
+import json
+import sys
+import time
+
+import klayout.db as db
+
+from cellframe import emit, fail, frame, load_top
+
+FIRST_FAILURES = 40
+
+
+class Cell:
+    """A cell's edge windows: per side ('L', 'R') and layer, its shapes near that side,
+    moved so the side is at x = 0 and the cell lies at x < 0 (shown as the left cell)."""
+
+    def __init__(self, name, layout, cell, box, spec):
+        self.name = name
+        self.width = box.width()
+        self.height = box.height()
+        self.rows = box.height() // spec["row_height"]
+        self.windows = {}
+        for layer in spec["layers"]:
+            idx = layout.find_layer(*layer["gds"])
+            region = db.Region() if idx is None else db.Region(cell.begin_shapes_rec(idx))
+            region = region.merged().transformed(db.Trans(-box.left, -box.bottom))
+            reach = layer["reach"]
+            for side in ("L", "R"):
+                # Left side: mirror x so the left edge lands at 0 with the cell to its left.
+                t = db.Trans(db.Trans.M90, 0, 0) if side == "L" else db.Trans(-self.width, 0)
+                shown = region.transformed(t) & db.Region(db.Box(-3 * reach, -reach, 3 * reach, box.height() + reach))
+                self.windows[(side, layer["name"])] = shown
+
+
+def stacked(region, rows, total_rows, row_height):
+    """`region` (a cell `rows` high) repeated up to `total_rows`, every other copy flipped."""
+    out = db.Region()
+    height = rows * row_height
+    for k in range(total_rows // rows):
+        if k % 2 == 0:
+            out += region.transformed(db.Trans(0, k * height))
+        else:
+            out += region.transformed(db.Trans(db.Trans.M0, 0, (k + 1) * height))
+    return out
+
+
+def errors(region, layer):
+    """Width and spacing errors of a merged region, as (rule, edge pair) strings."""
+    merged = region.merged()
+    found = set()
+    for rule, pairs in (("width", merged.width_check(layer["width"])), ("space", merged.space_check(layer["space"]))):
+        for pair in pairs.each():
+            found.add((rule, str(pair), pair.bbox()))
+    return found
+
+
+def junction(left, left_side, right, right_side, layers, row_height):
+    """Errors the junction left(left_side) | right(right_side) makes, per layer."""
+    total_rows = max(left.rows, right.rows)
+    if total_rows % left.rows or total_rows % right.rows:
+        return []
+    found = []
+    for layer in layers:
+        a = stacked(left.windows[(left_side, layer["name"])], left.rows, total_rows, row_height)
+        b = stacked(right.windows[(right_side, layer["name"])], right.rows, total_rows, row_height)
+        b = b.transformed(db.Trans(db.Trans.M90, 0, 0))
+        alone = {(r, s) for r, s, _ in errors(a, layer) | errors(b, layer)}
+        reach = layer["reach"]
+        for rule, text, box in errors(a + b, layer):
+            if (rule, text) not in alone and box.left <= reach and box.right >= -reach:
+                found.append({"layer": layer["name"], "rule": rule, "box_nm": [box.left, box.bottom, box.right, box.top]})
+    return found
+
+
+def profile(cell, side, layer):
+    """A side's shapes on one layer within the layer's reach of the edge (all a junction
+    can see), as a comparable value."""
+    reach = layer["reach"]
+    near = cell.windows[(side, layer["name"])] & db.Region(db.Box(-reach, -reach, reach, cell.height + reach))
+    return tuple(sorted(str(p) for p in near.each()))
+
+
+def cover(kit, layers):
+    """Distinct edge profiles per layer, and a greedy smallest set of kit cells showing
+    every one of them (ties go to the smaller cell)."""
+    shows = {}
+    for cell in kit:
+        shows[cell.name] = {(layer["name"], profile(cell, side, layer)) for side in ("L", "R") for layer in layers}
+    universe = set().union(*shows.values())
+    profiles = {layer["name"]: len({k for k in universe if k[0] == layer["name"]}) for layer in layers}
+    by_name = {c.name: c for c in kit}
+    chosen, left = [], set(universe)
+    while left:
+        best = max(shows, key=lambda n: (len(shows[n] & left), -by_name[n].rows, -by_name[n].width, n))
+        chosen.append(best)
+        left -= shows[best]
+    return profiles, chosen
+
+
+def main():
+    if len(sys.argv) != 3:
+        fail("usage: abut_screen.py KIT_GDS SPEC_JSON")
+    start = time.time()
+    kit_gds, spec_json = sys.argv[1:]
+    spec = json.loads(spec_json)
+    layers = spec["layers"]
+    for layer in layers:
+        layer["reach"] = max(layer["width"], layer["space"])
+    layer_names = [layer["name"] for layer in layers]
+    row_height = spec["row_height"]
+
+    kit_layout = db.Layout()
+    try:
+        kit_layout.read(kit_gds)
+    except Exception as e:
+        fail("cannot read %s: %s" % (kit_gds, e))
+    kit = []
+    for c in kit_layout.top_cells():
+        box = frame(kit_layout, c)
+        if box is not None and box.height() % row_height == 0:
+            kit.append(Cell(c.name, kit_layout, c, box, spec))
+    kit.sort(key=lambda c: c.name)
+    ours = []
+    for gds, top in spec["cells"]:
+        layout, c = load_top(gds, top)
+        box = frame(layout, c)
+        if box is None or box.height() % row_height:
+            fail("cell %s in %s has no frame a whole number of rows high" % (top, gds))
+        ours.append(Cell(top, layout, c, box, spec))
+
+    npc_cells = sum(1 for c in kit if not c.windows[("L", "npc")].is_empty() or not c.windows[("R", "npc")].is_empty()) if "npc" in layer_names else 0
+    profiles, chosen = cover(kit, layers)
+
+    failures = []
+    junctions = 0
+    per_cell = {c.name: {"kit_junctions": 0, "kit_failing": 0, "own_junctions": 0, "own_failing": 0} for c in ours}
+    for mine in ours:
+        stats = per_cell[mine.name]
+        for others, kind in ((kit, "kit"), (ours, "own")):
+            for other in others:
+                for my_side in ("L", "R"):
+                    for other_side in ("L", "R"):
+                        # mine shows my_side to other's other_side; which is left does not matter.
+                        junctions += 1
+                        stats[kind + "_junctions"] += 1
+                        found = junction(other, other_side, mine, my_side, layers, row_height)
+                        if found:
+                            stats[kind + "_failing"] += 1
+                            failures.append({"cell": mine.name, "side": my_side, "other": other.name, "other_side": other_side, "errors": found})
+    with open(spec["details"], "w") as f:
+        json.dump(failures, f, indent=1)
+    emit({
+        "kit_cells": len(kit),
+        "kit_cells_with_npc_near_edges": npc_cells,
+        "profiles": profiles,
+        "cover": [{"name": n, "width_nm": next(c.width for c in kit if c.name == n), "rows": next(c.rows for c in kit if c.name == n)} for n in chosen],
+        "junctions": junctions,
+        "per_cell": per_cell,
+        "failing": len(failures),
+        "first_failures": failures[:FIRST_FAILURES],
+        "seconds": round(time.time() - start, 2),
+    })
+
+
+main()
