@@ -49,6 +49,25 @@ def frame(layout, cell):
     return db.Box(rails.left, rails.bottom + RAIL_HALF_WIDTH, rails.right, rails.top - RAIL_HALF_WIDTH)
 
 
+def copy_into(target, source_cell, name):
+    """A copy of `source_cell` and everything under it in `target`, named `name`."""
+    cell = target.create_cell(name)
+    cell.copy_tree(source_cell)
+    return cell
+
+
+def trans(x, y0, box, vflip, hflip):
+    """Transformation (rotation code 0 = R0, 2 = R180) putting a cell whose frame is `box` with its frame's lower-left at
+    (x, y0), mirrored about the horizontal axis (vflip) and/or the vertical one (hflip)."""
+    dx = x + box.right if hflip else x - box.left
+    dy = y0 + box.top if vflip else y0 - box.bottom
+    if hflip and vflip:
+        return db.Trans(2, False, dx, dy)
+    if hflip:
+        return db.Trans(2, True, dx, dy)
+    return db.Trans(0, vflip, dx, dy)
+
+
 def require_frame(layout, cell):
     box = frame(layout, cell)
     if box is None:

@@ -12,27 +12,9 @@ import sys
 
 import klayout.db as db
 
-from cellframe import KIT_ROW_HEIGHT, emit, fail, load_top, require_frame
+from cellframe import KIT_ROW_HEIGHT, copy_into, emit, fail, load_top, require_frame, trans
 
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-
-
-def copy_into(target, source_cell, name):
-    cell = target.create_cell(name)
-    cell.copy_tree(source_cell)
-    return cell
-
-
-def trans(x, y0, box, vflip, hflip):
-    """Transformation (rotation code 0 = R0, 2 = R180) putting a cell whose frame is `box` with its frame's lower-left at
-    (x, y0), mirrored about the horizontal axis (vflip) and/or the vertical one (hflip)."""
-    dx = x + box.right if hflip else x - box.left
-    dy = y0 + box.top if vflip else y0 - box.bottom
-    if hflip and vflip:
-        return db.Trans(2, False, dx, dy)
-    if hflip:
-        return db.Trans(2, True, dx, dy)
-    return db.Trans(0, vflip, dx, dy)
 
 
 def place_row(top, cell, cell_box, tap, tap_box, kit_rows, y0, row_flip, sequence):

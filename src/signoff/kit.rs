@@ -6,6 +6,9 @@ use crate::tool;
 use std::path::{Path, PathBuf};
 use std::time::Duration;
 
+/// The kit's tap cell, placed at the ends of every sign-off row.
+pub const TAP: &str = "sky130_fd_sc_hd__tapvpwrvgnd_1";
+
 /// `sky130_fd_sc_hd.gds` of the kit.
 pub fn gds() -> PathBuf {
     tool::sky130a().join("libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")

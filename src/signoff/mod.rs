@@ -1,4 +1,4 @@
-//! Sign-off runners: placement in context, Magic and KLayout DRC, Magic extraction,
+//! Sign-off runners: placement in context, the abutment check, Magic and KLayout DRC, Magic extraction,
 //! netgen LVS, XOR uniqueness against the kit, and PNG rendering.
 //!
 //! Every runner takes a GDS file plus its top cell name, checks both before starting a
@@ -8,6 +8,7 @@
 mod error;
 mod runner;
 
+pub mod abut;
 pub mod cell;
 pub mod drc;
 pub mod extract;
@@ -20,6 +21,7 @@ pub mod place;
 pub mod render;
 pub mod xor;
 
+pub use abut::{check_abutment, AbutCell, AbutmentReport};
 pub use drc::{DrcReport, RuleViolations};
 pub use error::{Result, SignoffError};
 pub use extract::{extract, Extraction};

@@ -1,0 +1,228 @@
+//! Abutment check of a set of our cells: with each other and with the kit.
+//!
+//! Two steps. A geometric screen (`abut_screen.py`) meets every side edge of every kit
+//! cell and of every given cell with every side edge of every given cell, on the edge
+//! layers of [`tech::EDGE_LAYERS`] with their width and spacing rules; it also finds the
+//! distinct kit edge profiles and a small set of kit cells showing all of them. Then one
+//! layout (`abut_place.py`) holds every ordered pair of given cells (a|b in a row, b|a in
+//! the flipped row above, taps at the ends) and each given cell on both sides of each of
+//! those kit cells, and both decks (Magic drc(full), the kit's KLayout deck) run on it
+//! once. Cells are given as a list, so new cells join by being listed.
+use super::runner::{gds_with_cell, output_dir, run_python};
+use super::{kit, klayout_drc, magic_drc, DrcReport, Result, SignoffError};
+use crate::tech::{self, EDGE_LAYERS};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::{Duration, Instant};
+
+/// One of our cells: a GDS file and its top cell.
+#[derive(Debug, Clone)]
+pub struct AbutCell {
+    pub gds: PathBuf,
+    pub top: String,
+}
+
+/// A kit cell picked to show some edge profile.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct KitPick {
+    pub name: String,
+    pub width_nm: i64,
+    pub rows: i64,
+}
+
+/// Junctions screened for one of our cells, and how many made errors.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct CellJunctions {
+    pub kit_junctions: usize,
+    pub kit_failing: usize,
+    pub own_junctions: usize,
+    pub own_failing: usize,
+}
+
+/// An error a junction makes on one layer, with its marker box in nm (edge at x = 0).
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct JunctionError {
+    pub layer: String,
+    /// `width` or `space`.
+    pub rule: String,
+    pub box_nm: [i64; 4],
+}
+
+/// A failing junction: our `cell` showing `side` (`L`/`R`) to `other` showing `other_side`.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct JunctionFailure {
+    pub cell: String,
+    pub side: String,
+    pub other: String,
+    pub other_side: String,
+    pub errors: Vec<JunctionError>,
+}
+
+/// Result of the geometric screen.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Screen {
+    /// Kit cells with a frame a whole number of rows high (all screened).
+    pub kit_cells: usize,
+    pub kit_cells_with_npc_near_edges: usize,
+    /// Distinct kit edge profiles per layer.
+    pub profiles: BTreeMap<String, usize>,
+    /// Kit cells that together show every profile.
+    pub cover: Vec<KitPick>,
+    pub junctions: usize,
+    pub per_cell: BTreeMap<String, CellJunctions>,
+    pub failing: usize,
+    pub first_failures: Vec<JunctionFailure>,
+    pub seconds: f64,
+}
+
+/// The written pair layout.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct PairLayout {
+    #[serde(skip_deserializing)]
+    pub gds: PathBuf,
+    pub top: String,
+    pub rows: usize,
+    pub instances: usize,
+    pub width_um: f64,
+    pub height_um: f64,
+    /// Ordered pairs of our cells placed (a|b, each also flipped as b|a above).
+    #[serde(skip_deserializing)]
+    pub own_pairs: usize,
+    /// Kit cells each of our cells was placed on both sides of.
+    #[serde(skip_deserializing)]
+    pub kit_cells: usize,
+}
+
+/// Everything the abutment check measured.
+#[derive(Debug, Clone, Serialize)]
+pub struct AbutmentReport {
+    pub screen: Screen,
+    pub layout: PairLayout,
+    pub magic: DrcReport,
+    pub klayout: DrcReport,
+    pub stage_seconds: Vec<(String, f64)>,
+}
+
+impl AbutmentReport {
+    pub fn passed(&self) -> bool {
+        self.screen.failing == 0 && self.magic.is_clean() && self.klayout.is_clean()
+    }
+
+    /// One line per check, for people.
+    pub fn summary(&self) -> String {
+        let s = &self.screen;
+        let profiles: Vec<String> = s.profiles.iter().map(|(l, n)| format!("{l} {n}")).collect();
+        let mut lines = vec![format!(
+            "  {:<28} {} of {} junctions fail ({} kit cells, {} with NPC near an edge; edge profiles: {})",
+            "screen",
+            s.failing,
+            s.junctions,
+            s.kit_cells,
+            s.kit_cells_with_npc_near_edges,
+            profiles.join(", ")
+        )];
+        for f in s.first_failures.iter().take(5) {
+            let e = &f.errors[0];
+            lines.push(format!(
+                "    {} {} | {} {}: {} {} at {:?} nm",
+                f.cell, f.side, f.other, f.other_side, e.layer, e.rule, e.box_nm
+            ));
+        }
+        let l = &self.layout;
+        lines.push(format!(
+            "  {:<28} {} own pairs, {} kit cells: {} instances in {} rows, {:.1} x {:.1} um",
+            "pair layout", l.own_pairs, l.kit_cells, l.instances, l.rows, l.width_um, l.height_um
+        ));
+        for (name, d) in [("DRC Magic, pairs", &self.magic), ("DRC KLayout, pairs", &self.klayout)] {
+            let verdict = if d.is_clean() { "clean (0 errors)".to_string() } else { format!("{} errors\n{}", d.total, d.summary()) };
+            lines.push(format!("  {name:<28} {verdict}"));
+        }
+        let times: Vec<String> = self.stage_seconds.iter().map(|(s, t)| format!("{s} {t:.1}s")).collect();
+        lines.push(format!("  {:<28} {}", "stage times", times.join(", ")));
+        lines.join("\n")
+    }
+}
+
+fn paths(cells: &[AbutCell]) -> Result<Vec<(String, String)>> {
+    cells
+        .iter()
+        .map(|c| Ok((gds_with_cell(&c.gds, &c.top)?.to_string_lossy().into_owned(), c.top.clone())))
+        .collect()
+}
+
+/// Runs the geometric screen; the full list of failing junctions goes to `<out>/screen.json`.
+pub fn screen(cells: &[AbutCell], out: &Path, limit: Duration) -> Result<Screen> {
+    let dir = output_dir(out)?;
+    let layers: Vec<serde_json::Value> = EDGE_LAYERS
+        .iter()
+        .map(|e| {
+            let g = e.layer.drawing();
+            serde_json::json!({"name": e.layer.name(), "gds": [g.layer, g.datatype], "width": e.width, "space": e.space})
+        })
+        .collect();
+    let spec = serde_json::json!({
+        "layers": layers,
+        "row_height": tech::unithd().height,
+        "cells": paths(cells)?,
+        "details": dir.join("screen.json"),
+    });
+    let kit_gds = kit::gds();
+    let args = [kit_gds.to_str().unwrap_or_default(), &spec.to_string()];
+    run_python("abut_screen.py", &args, &dir, limit)
+}
+
+/// Writes the pair layout of `cells` and the kit cells `picks` to `out_gds`.
+pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path, limit: Duration) -> Result<PairLayout> {
+    let dir = output_dir(out_gds.parent().unwrap_or(Path::new(".")))?;
+    let out_gds = dir.join(out_gds.file_name().unwrap_or_default());
+    let item = |cell: &str| serde_json::json!({"cell": cell});
+    let tap = item(kit::TAP);
+    let mut bands = Vec::new();
+    for a in cells {
+        for b in cells {
+            // a|b unflipped, then b|a in the flipped row above.
+            bands.push(vec![tap.clone(), item(&a.top), item(&b.top), tap.clone()]);
+            bands.push(vec![tap.clone(), item(&b.top), item(&a.top), tap.clone()]);
+        }
+    }
+    for pick in picks {
+        let mut band = vec![tap.clone()];
+        for c in cells {
+            band.extend([item(&c.top), item(&pick.name), item(&c.top), tap.clone()]);
+        }
+        // Odd-height bands twice, so taller bands after them start on an unflipped row.
+        let copies = if pick.rows % 2 == 1 { 2 } else { 1 };
+        bands.extend(std::iter::repeat_n(band, copies));
+    }
+    let plan = serde_json::json!({"top": "gatelabs_abutment", "cells": paths(cells)?, "bands": bands});
+    let kit_gds = kit::gds();
+    let args = [kit_gds.to_str().unwrap_or_default(), &plan.to_string(), out_gds.to_str().unwrap_or_default()];
+    let mut layout: PairLayout = run_python("abut_place.py", &args, &dir, limit)?;
+    layout.gds = out_gds;
+    layout.own_pairs = cells.len() * cells.len();
+    layout.kit_cells = picks.len();
+    Ok(layout)
+}
+
+/// The whole check: screen, pair layout, both decks; tool output under `out`.
+pub fn check_abutment(cells: &[AbutCell], out: &Path, limit: Duration) -> Result<AbutmentReport> {
+    if cells.is_empty() {
+        return Err(SignoffError::tool("abutment", "no cells given"));
+    }
+    let mut stage_seconds = Vec::new();
+    let mut timed = |name: &str, start: Instant| stage_seconds.push((name.to_string(), start.elapsed().as_secs_f64()));
+    let t = Instant::now();
+    let screen = screen(cells, out, limit)?;
+    timed("screen", t);
+    let t = Instant::now();
+    let layout = pair_layout(cells, &screen.cover, &out.join("pairs.gds"), limit)?;
+    timed("layout", t);
+    let t = Instant::now();
+    let magic = magic_drc(&layout.gds, &layout.top, &out.join("magic"), limit)?;
+    timed("Magic", t);
+    let t = Instant::now();
+    let klayout = klayout_drc(&layout.gds, &layout.top, &out.join("klayout"), limit)?;
+    timed("KLayout", t);
+    Ok(AbutmentReport { screen, layout, magic, klayout, stage_seconds })
+}

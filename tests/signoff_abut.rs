@@ -1,0 +1,102 @@
+//! Slow tool tests of the abutment check (`cargo test --test signoff_abut`): every cell in
+//! cells/ with each other and with kit cells showing every kit edge profile, clean in the
+//! screen and both decks; a copy with its NPC band back on its gate contacts is caught.
+use gatelabs::build::CellSources;
+use gatelabs::layout::Layout;
+use gatelabs::signoff::{self, check_abutment, edit_gds, AbutCell, Edit, Rect};
+use gatelabs::tech::Layer;
+use std::path::{Path, PathBuf};
+use std::time::Duration;
+
+const LIMIT: Duration = Duration::from_secs(600);
+const DAMAGED: &str = "mux2i_1";
+
+/// Every cell folder with a symbolic source, as the Makefile finds them.
+fn cell_dirs() -> Vec<PathBuf> {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+    let mut dirs: Vec<PathBuf> = std::fs::read_dir(&root)
+        .unwrap()
+        .map(|e| e.unwrap().path())
+        .filter(|d| CellSources::new(d).view("sym").is_file())
+        .collect();
+    dirs.sort();
+    dirs
+}
+
+/// Builds every cell's GDS into `dir`; returns the cells and the layout of `keep`.
+fn built_cells(dir: &Path, keep: &str) -> (Vec<AbutCell>, Option<Layout>) {
+    std::fs::create_dir_all(dir).unwrap();
+    let mut kept = None;
+    let cells = cell_dirs()
+        .iter()
+        .map(|d| {
+            let src = CellSources::new(d);
+            let built = src.build().unwrap();
+            let gds = dir.join(format!("{}.gds", src.short_name));
+            std::fs::write(&gds, gatelabs::write::gds::to_bytes(&built.layout).unwrap()).unwrap();
+            if src.short_name == keep {
+                kept = Some(built.layout.clone());
+            }
+            AbutCell { gds, top: built.layout.name.clone() }
+        })
+        .collect();
+    (cells, kept)
+}
+
+#[test]
+fn every_cell_abuts_the_others_and_every_kit_edge_profile() {
+    let dir = signoff::build_dir("test").join("abut_clean");
+    let (cells, _) = built_cells(&dir.join("cells"), "");
+    let report = check_abutment(&cells, &dir, LIMIT).unwrap();
+    println!("{}", report.summary());
+    let s = &report.screen;
+    assert!(s.kit_cells > 400, "the kit GDS holds {} framed cells", s.kit_cells);
+    assert_eq!(s.junctions, cells.len() * (s.kit_cells + cells.len()) * 4);
+    assert_eq!(s.per_cell.len(), cells.len());
+    assert!(!s.cover.is_empty() && s.cover.len() < s.kit_cells);
+    assert!(s.profiles["npc"] > 1, "{:?}", s.profiles);
+    assert_eq!(report.layout.own_pairs, cells.len() * cells.len());
+    assert_eq!(report.layout.kit_cells, s.cover.len());
+    assert!(report.passed(), "{}", report.summary());
+}
+
+#[test]
+fn an_npc_band_back_on_its_gate_contacts_is_caught() {
+    let dir = signoff::build_dir("test").join("abut_damaged");
+    let (mut cells, layout) = built_cells(&dir.join("cells"), DAMAGED);
+    let layout = layout.unwrap();
+    // Before the abutment rule each cell drew NPC full width, centred on its gate contacts.
+    let gate_licon = layout
+        .shapes
+        .iter()
+        .find(|l| l.layer == Layer::Licon1 && layout.shapes.iter().any(|p| p.layer == Layer::Poly && p.rect.overlaps(&l.rect)))
+        .unwrap()
+        .rect;
+    let pad_y = (gate_licon.y0 + gate_licon.y1) as f64 / 2e3;
+    let half = 0.085 + 0.100; // licon half + licon.15 NPC enclosure
+    let width = layout.width as f64 / 1e3;
+    let npc = Layer::Npc.drawing();
+    let edits = [
+        Edit::Remove { layer: npc, rect: Rect::new(0.0, 0.0, width, 2.72) },
+        Edit::Add { layer: npc, rect: Rect::new(0.0, pad_y - half, width, pad_y + half) },
+    ];
+    let index = cells.iter().position(|c| c.top == layout.name).unwrap();
+    let damaged = dir.join(format!("{DAMAGED}_old_npc.gds"));
+    let count = edit_gds(&cells[index].gds, &layout.name, &edits, &damaged, LIMIT).unwrap();
+    assert!(count.removed >= 1 && count.added == 1, "{count:?}");
+    cells[index].gds = damaged;
+
+    let report = check_abutment(&cells, &dir, LIMIT).unwrap();
+    println!("{}", report.summary());
+    assert!(!report.passed());
+    let stats = &report.screen.per_cell[&layout.name];
+    assert!(stats.kit_failing > 0 && stats.own_failing > 0, "{stats:?}");
+    assert!(report.screen.first_failures.iter().all(|f| f.errors.iter().all(|e| e.layer == "npc")));
+    // Cells are moved, never edited: every other cell still meets the kit cleanly.
+    for (name, other) in &report.screen.per_cell {
+        if *name != layout.name {
+            assert_eq!(other.kit_failing, 0, "{name}: {other:?}");
+        }
+    }
+    assert!(report.klayout.count("npc.1") > 0, "{}", report.klayout.summary());
+}
