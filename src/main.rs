@@ -20,7 +20,7 @@ enum Command {
         #[arg(long, default_value = "build/cells")]
         out: PathBuf,
     },
-    /// Sign off built cells: DRC (Magic full, KLayout deck) between taps and in an array, LVS, XOR.
+    /// Sign off built cells: DRC (Magic full, KLayout deck) between taps and in an array, LVS, XOR; then their abutment with each other and the kit.
     Signoff {
         cells: Vec<PathBuf>,
         /// Where `build` wrote the views

@@ -1,12 +1,15 @@
 //! The full sign-off of one library cell: DRC in both decks between kit taps and in an
 //! abutment array, extraction, LVS against the hand-written CDL, and XOR uniqueness
-//! against the kit. Every stage's time is kept so slow stages show up in CI logs.
-use super::{abutment_array, extract, klayout_drc, lvs, magic_drc, tap_wrap, xor_against_kit, DrcReport, LvsReport, XorReport};
+//! against the kit; for a set of cells, also their abutment check. Every stage's time is
+//! kept so slow stages show up in CI logs.
+use super::{abutment_array, check_abutment, extract, klayout_drc, lvs, magic_drc, tap_wrap, xor_against_kit, AbutCell, DrcReport, LvsReport, XorReport};
 use serde::Serialize;
 use std::path::{Path, PathBuf};
 use std::time::{Duration, Instant};
 
 const LIMIT: Duration = Duration::from_secs(180);
+/// The abutment layout holds every pair of cells: larger than one cell's runs.
+const ABUTMENT_LIMIT: Duration = Duration::from_secs(600);
 
 /// Results of every sign-off stage of one cell.
 #[derive(Debug, Serialize)]
@@ -69,7 +72,8 @@ pub fn sign_off(gds: &Path, top: &str, cdl: &Path, out: &Path) -> super::Result<
 }
 
 /// Sign off every cell folder in `cells` (views read from `built/<cell>/`, tool output
-/// under `out/<cell>/`) in parallel, print one block per cell, and fail if any cell fails.
+/// under `out/<cell>/`) in parallel, print one block per cell, then check their abutment
+/// (under `out/abutment/`), and fail if any cell or the abutment fails.
 pub fn sign_off_cells(cells: &[PathBuf], built: &Path, out: &Path) -> anyhow::Result<()> {
     use rayon::prelude::*;
     let results: Vec<(String, anyhow::Result<CellSignoff>)> = cells
@@ -99,8 +103,29 @@ pub fn sign_off_cells(cells: &[PathBuf], built: &Path, out: &Path) -> anyhow::Re
             }
         }
     }
+    // Every cell with every other and with the kit's edge profiles (super::abut).
+    let abut_cells: Vec<AbutCell> = cells
+        .iter()
+        .map(|dir| {
+            let name = crate::build::CellSources::new(dir).short_name;
+            AbutCell { gds: built.join(&name).join(format!("{name}.gds")), top: format!("gatelabs__{name}") }
+        })
+        .collect();
+    eprintln!("checking abutment of {} cells", abut_cells.len());
+    match check_abutment(&abut_cells, &out.join("abutment"), ABUTMENT_LIMIT) {
+        Ok(report) => {
+            println!("abutment: {}\n{}", if report.passed() { "PASS" } else { "FAIL" }, report.summary());
+            if !report.passed() {
+                failed.push("abutment".into());
+            }
+        }
+        Err(e) => {
+            println!("abutment: FAIL\n  {e:#}");
+            failed.push("abutment".into());
+        }
+    }
     if failed.is_empty() {
-        println!("sign-off: all {} cells pass", cells.len());
+        println!("sign-off: all {} cells pass, abutment included", cells.len());
         Ok(())
     } else {
         anyhow::bail!("sign-off failed for: {}", failed.join(", "))
