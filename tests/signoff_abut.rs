@@ -100,3 +100,23 @@ fn an_npc_band_back_on_its_gate_contacts_is_caught() {
     }
     assert!(report.klayout.count("npc.1") > 0, "{}", report.klayout.summary());
 }
+
+#[test]
+fn an_lvtn_shape_at_a_side_edge_fails_the_screen() {
+    // lvtn must stay half its spacing inside the side edges; one at the edge meets a
+    // copy of itself (mirrored) closer than lvtn.2.
+    let dir = signoff::build_dir("test").join("abut_lvtn");
+    let (mut cells, layout) = built_cells(&dir.join("cells"), DAMAGED);
+    let layout = layout.unwrap();
+    let index = cells.iter().position(|c| c.top == layout.name).unwrap();
+    let damaged = dir.join(format!("{DAMAGED}_lvtn.gds"));
+    let edit = Edit::Add { layer: Layer::Lvtn.drawing(), rect: Rect::new(0.05, 0.30, 0.50, 0.70) };
+    edit_gds(&cells[index].gds, &layout.name, &[edit], &damaged, LIMIT).unwrap();
+    cells[index].gds = damaged;
+    let screen = gatelabs::signoff::abut::screen(&cells, &dir, LIMIT).unwrap();
+    let stats = &screen.per_cell[&layout.name];
+    assert!(stats.own_failing > 0, "{stats:?}");
+    assert_eq!(stats.kit_failing, 0, "the kit draws no lvtn: {stats:?}");
+    let errors: Vec<_> = screen.first_failures.iter().flat_map(|f| &f.errors).collect();
+    assert!(!errors.is_empty() && errors.iter().all(|e| e.layer == "lvtn" && e.rule == "space"), "{errors:?}");
+}
