@@ -53,6 +53,7 @@ fn every_cell_abuts_the_others_and_every_kit_edge_profile() {
     assert!(s.kit_cells > 400, "the kit GDS holds {} framed cells", s.kit_cells);
     assert_eq!(s.junctions, cells.len() * (s.kit_cells + cells.len()) * 4);
     assert_eq!(s.per_cell.len(), cells.len());
+    assert_eq!(s.own_pairs.len(), cells.len() * cells.len());
     assert!(!s.cover.is_empty() && s.cover.len() < s.kit_cells);
     assert!(s.profiles["npc"] > 1, "{:?}", s.profiles);
     assert_eq!(report.layout.own_pairs, cells.len() * cells.len());

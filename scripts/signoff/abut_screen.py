@@ -13,7 +13,8 @@ makes it (it is not in either side alone) and it lies within reach of the edge.
 usage: abut_screen.py KIT_GDS SPEC_JSON
 SPEC_JSON: {"layers": [{"name", "gds": [l, d], "width", "space"}] (nm),
             "row_height": nm, "cells": [[gds, top], ...], "details": path}
-prints: SIGNOFF_RESULT {"kit_cells", "profiles", "cover", "junctions", "failures", ...};
+prints: SIGNOFF_RESULT {"kit_cells", "profiles", "cover", "junctions", "per_cell",
+"own_pairs", "failing", "first_failures", ...};
 the full list of failing junctions goes to `details` (JSON).
 """
 import json
@@ -75,7 +76,7 @@ def junction(left, left_side, right, right_side, layers, row_height):
     """Errors the junction left(left_side) | right(right_side) makes, per layer."""
     total_rows = max(left.rows, right.rows)
     if total_rows % left.rows or total_rows % right.rows:
-        return []
+        fail("%s (%d rows) and %s (%d rows) cannot stack to one height" % (left.name, left.rows, right.name, right.rows))
     found = []
     for layer in layers:
         a = stacked(left.windows[(left_side, layer["name"])], left.rows, total_rows, row_height)
@@ -98,8 +99,8 @@ def profile(cell, side, layer):
 
 
 def cover(kit, layers):
-    """Distinct edge profiles per layer, and a greedy smallest set of kit cells showing
-    every one of them (ties go to the smaller cell)."""
+    """Distinct edge profiles per layer, and a small set of kit cells showing every one
+    of them (greedy: most profiles not yet shown first, ties to the smaller cell)."""
     shows = {}
     for cell in kit:
         shows[cell.name] = {(layer["name"], profile(cell, side, layer)) for side in ("L", "R") for layer in layers}
@@ -109,7 +110,7 @@ def cover(kit, layers):
     chosen, left = [], set(universe)
     while left:
         best = max(shows, key=lambda n: (len(shows[n] & left), -by_name[n].rows, -by_name[n].width, n))
-        chosen.append(best)
+        chosen.append(by_name[best])
         left -= shows[best]
     return profiles, chosen
 
@@ -151,6 +152,8 @@ def main():
     failures = []
     junctions = 0
     per_cell = {c.name: {"kit_junctions": 0, "kit_failing": 0, "own_junctions": 0, "own_failing": 0} for c in ours}
+    # Failing junctions (of four) per ordered pair of our cells, "left|right".
+    own_pairs = {}
     for mine in ours:
         stats = per_cell[mine.name]
         for others, kind in ((kit, "kit"), (ours, "own")):
@@ -161,6 +164,9 @@ def main():
                         junctions += 1
                         stats[kind + "_junctions"] += 1
                         found = junction(other, other_side, mine, my_side, layers, row_height)
+                        if kind == "own":
+                            key = "%s|%s" % (other.name, mine.name)
+                            own_pairs[key] = own_pairs.get(key, 0) + (1 if found else 0)
                         if found:
                             stats[kind + "_failing"] += 1
                             failures.append({"cell": mine.name, "side": my_side, "other": other.name, "other_side": other_side, "errors": found})
@@ -170,9 +176,10 @@ def main():
         "kit_cells": len(kit),
         "kit_cells_with_npc_near_edges": npc_cells,
         "profiles": profiles,
-        "cover": [{"name": n, "width_nm": next(c.width for c in kit if c.name == n), "rows": next(c.rows for c in kit if c.name == n)} for n in chosen],
+        "cover": [{"name": c.name, "width_nm": c.width, "rows": c.rows} for c in chosen],
         "junctions": junctions,
         "per_cell": per_cell,
+        "own_pairs": own_pairs,
         "failing": len(failures),
         "first_failures": failures[:FIRST_FAILURES],
         "seconds": round(time.time() - start, 2),

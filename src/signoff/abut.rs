@@ -71,6 +71,8 @@ pub struct Screen {
     pub cover: Vec<KitPick>,
     pub junctions: usize,
     pub per_cell: BTreeMap<String, CellJunctions>,
+    /// Failing junctions (of the four side pairings) per ordered pair `left|right` of our cells.
+    pub own_pairs: BTreeMap<String, usize>,
     pub failing: usize,
     pub first_failures: Vec<JunctionFailure>,
     pub seconds: f64,
@@ -129,6 +131,7 @@ impl AbutmentReport {
                 f.cell, f.side, f.other, f.other_side, e.layer, e.rule, e.box_nm
             ));
         }
+        lines.push(self.pair_matrix());
         let l = &self.layout;
         lines.push(format!(
             "  {:<28} {} own pairs, {} kit cells: {} instances in {} rows, {:.1} x {:.1} um",
@@ -140,6 +143,24 @@ impl AbutmentReport {
         }
         let times: Vec<String> = self.stage_seconds.iter().map(|(s, t)| format!("{s} {t:.1}s")).collect();
         lines.push(format!("  {:<28} {}", "stage times", times.join(", ")));
+        lines.join("\n")
+    }
+}
+
+impl AbutmentReport {
+    /// The screen's failing junctions per ordered pair of our cells (row: left cell,
+    /// column: right cell; each of four side pairings), then each cell against the kit.
+    pub fn pair_matrix(&self) -> String {
+        let s = &self.screen;
+        let names: Vec<&String> = s.per_cell.keys().collect();
+        let short = |n: &str| n.trim_start_matches("gatelabs__").to_string();
+        let mut lines = vec![format!("    {:<12}{}", "left\\right", names.iter().map(|n| format!("{:>10}", short(n))).collect::<String>())];
+        for a in &names {
+            let row: String = names.iter().map(|b| format!("{:>10}", s.own_pairs.get(&format!("{a}|{b}")).map_or("-".into(), |n| n.to_string()))).collect();
+            lines.push(format!("    {:<12}{row}", short(a)));
+        }
+        let kit: Vec<String> = s.per_cell.iter().map(|(n, c)| format!("{} {}/{}", short(n), c.kit_failing, c.kit_junctions)).collect();
+        lines.push(format!("    kit junctions failing: {}", kit.join(", ")));
         lines.join("\n")
     }
 }

@@ -69,5 +69,11 @@ Height 2.72 um, site `unithd` 0.46 um, met1 rails 0.48 um with li1 strips under 
 signal pins on li1, `areaid.standardc` on every cell, tapless (use the kit's tap cells).
 Devices are `nfet_01v8` and `pfet_01v8_hvt`. Gates sit on a 0.48 um pitch with a
 diffusion-contact column between neighbours; gate contacts share one band between the
-n and p strips. A double-height template (ground on both outer rails, high supply in the
+n and p strips. Every implant and marker layer that reaches a side edge (NPC, nsdm, psdm,
+hvtp, nwell) is a full-width band at the heights most kit cells show there (NPC 0.975-1.345
+um, whatever the height of a cell's gate contacts); other shapes on those layers, and lvtn,
+stay back from the side edges (`tech::EDGE_LAYERS`). `gatelabs signoff` proves it: a screen
+of every side edge of the 442 kit cells against each of ours, then every ordered pair of our
+cells and each cell beside a kit cell of every distinct kit edge profile, in one layout
+through both decks (docs/signoff.md). A double-height template (ground on both outer rails, high supply in the
 middle, VDDL on met2, own SITE) is defined in `src/tech.rs` for the domain-crossing labs.
