@@ -551,6 +551,21 @@ mod tests {
     }
 
     #[test]
+    fn the_npc_band_fits_between_the_strips_and_gate_contacts_clear_the_keepback() {
+        let (lo, hi) = NPC_BAND;
+        assert!(hi - lo >= RULES.npc_width);
+        for t in [unithd(), double_height()] {
+            for row in &t.rows {
+                let (ndiff_top, pdiff_bottom) = if row.dir > 0 { (row.ndiff_limit, row.pdiff_limit) } else { (2 * 2720 - row.ndiff_limit, 2 * 2720 - row.pdiff_limit) };
+                assert!(ndiff_top + RULES.npc_diff_licon_space <= lo && pdiff_bottom - RULES.npc_diff_licon_space >= hi);
+            }
+        }
+        // The NPC of the first gate contact, kept back from the left edge, still encloses it.
+        let first_gate = grid::column_x(1);
+        assert!(first_gate - RULES.licon_size / 2 - RULES.npc_encl_licon >= edge_layer(Layer::Npc).keepback);
+    }
+
+    #[test]
     fn unithd_matches_the_kit_frame() {
         let t = unithd();
         assert_eq!(t.height, 2720);
