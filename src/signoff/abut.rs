@@ -201,11 +201,14 @@ pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path, limit:
     let tap = item(kit::TAP);
     let mut bands = Vec::new();
     for a in cells {
+        // a|b for every b, each pair between taps; b|a in the flipped row above.
+        let mut row = vec![tap.clone()];
+        let mut above = vec![tap.clone()];
         for b in cells {
-            // a|b unflipped, then b|a in the flipped row above.
-            bands.push(vec![tap.clone(), item(&a.top), item(&b.top), tap.clone()]);
-            bands.push(vec![tap.clone(), item(&b.top), item(&a.top), tap.clone()]);
+            row.extend([item(&a.top), item(&b.top), tap.clone()]);
+            above.extend([item(&b.top), item(&a.top), tap.clone()]);
         }
+        bands.extend([row, above]);
     }
     for pick in picks {
         let mut band = vec![tap.clone()];

@@ -12,7 +12,7 @@ cplsum_1: PASS
   DRC KLayout, abutment array  clean (0 errors)
   LVS                          final result: Circuits match uniquely.
   XOR vs kit                   unique: closest of 46 same-size kit cells is sky130_fd_sc_hd__a31o_1 (7.247 um2 XOR)
-  stage times                  DRC between taps 23.4s, DRC abutment array 17.0s, extract+LVS 0.7s, XOR 0.7s
+  stage times                  DRC between taps 25.1s, DRC abutment array 18.6s, extract+LVS 1.0s, XOR 0.4s
 mux2i_1: PASS
   DRC Magic, between taps      clean (0 errors)
   DRC KLayout, between taps    clean (0 errors)
@@ -20,7 +20,7 @@ mux2i_1: PASS
   DRC KLayout, abutment array  clean (0 errors)
   LVS                          final result: Circuits match uniquely.
   XOR vs kit                   unique: closest of 43 same-size kit cells is sky130_ef_sc_hd__fill_8 (8.713 um2 XOR)
-  stage times                  DRC between taps 23.8s, DRC abutment array 16.4s, extract+LVS 2.0s, XOR 0.4s
+  stage times                  DRC between taps 22.4s, DRC abutment array 20.3s, extract+LVS 0.9s, XOR 0.7s
 tg_1: PASS
   DRC Magic, between taps      clean (0 errors)
   DRC KLayout, between taps    clean (0 errors)
@@ -28,7 +28,7 @@ tg_1: PASS
   DRC KLayout, abutment array  clean (0 errors)
   LVS                          final result: Circuits match uniquely.
   XOR vs kit                   unique: closest of 16 same-size kit cells is sky130_fd_sc_hd__fill_4 (2.782 um2 XOR)
-  stage times                  DRC between taps 21.6s, DRC abutment array 17.4s, extract+LVS 0.9s, XOR 1.1s
+  stage times                  DRC between taps 20.0s, DRC abutment array 18.7s, extract+LVS 1.4s, XOR 0.4s
 tgmaj_1: PASS
   DRC Magic, between taps      clean (0 errors)
   DRC KLayout, between taps    clean (0 errors)
@@ -36,7 +36,7 @@ tgmaj_1: PASS
   DRC KLayout, abutment array  clean (0 errors)
   LVS                          final result: Circuits match uniquely.
   XOR vs kit                   unique: closest of 19 same-size kit cells is sky130_fd_sc_hd__or2_0 (4.792 um2 XOR)
-  stage times                  DRC between taps 23.1s, DRC abutment array 15.2s, extract+LVS 2.0s, XOR 0.4s
+  stage times                  DRC between taps 19.8s, DRC abutment array 22.4s, extract+LVS 1.4s, XOR 0.6s
 xnx2_1: PASS
   DRC Magic, between taps      clean (0 errors)
   DRC KLayout, between taps    clean (0 errors)
@@ -44,7 +44,7 @@ xnx2_1: PASS
   DRC KLayout, abutment array  clean (0 errors)
   LVS                          final result: Circuits match uniquely.
   XOR vs kit                   unique: closest of 12 same-size kit cells is sky130_fd_sc_hd__a22o_4 (20.806 um2 XOR)
-  stage times                  DRC between taps 20.3s, DRC abutment array 21.2s, extract+LVS 0.6s, XOR 0.6s
+  stage times                  DRC between taps 19.5s, DRC abutment array 20.6s, extract+LVS 1.6s, XOR 0.3s
 checking abutment of 5 cells
 abutment: PASS
   screen                       0 of 8940 junctions fail (442 kit cells, 428 with NPC near an edge; edge profiles: hvtp 2, lvtn 1, npc 23, nsdm 5, nwell 7, psdm 19)
@@ -55,10 +55,10 @@ abutment: PASS
     tgmaj_1              0         0         0         0         0
     xnx2_1               0         0         0         0         0
     kit junctions failing: cplsum_1 0/1768, mux2i_1 0/1768, tg_1 0/1768, tgmaj_1 0/1768, xnx2_1 0/1768
-  pair layout                  25 own pairs, 22 kit cells: 1114 instances in 94 rows, 74.5 x 255.7 um
+  pair layout                  25 own pairs, 22 kit cells: 1074 instances in 54 rows, 74.5 x 146.9 um
   DRC Magic, pairs             clean (0 errors)
   DRC KLayout, pairs           clean (0 errors)
-  stage times                  screen 3.1s, layout 0.4s, Magic 5.7s, KLayout 8.0s
+  stage times                  screen 4.2s, layout 0.4s, Magic 5.9s, KLayout 10.6s
 sign-off: all 5 cells pass, abutment included
 ```
 
@@ -78,11 +78,11 @@ sign-off: all 5 cells pass, abutment included
 2. **Kit edge profiles**: a side's shapes within a layer's reach of the edge. Distinct kit
    profiles: npc 23, nsdm 5, psdm 19, hvtp 2, lvtn 1 (none), nwell 7. A greedy cover picks
    22 kit cells that show all of them (2 of them double height).
-3. **One layout, both decks**: every ordered pair a|b of our cells in a row between taps with
-   b|a in the flipped row above (25 pairs, 50 rows), then for each of the 22 kit cells a band
-   `tap | C | K | C | tap | ...` over all our cells C (single-height bands twice, once
-   flipped): 1114 instances in 94 rows, 74.5 x 255.7 um. Magic drc(full) and the kit deck
-   (feol, beol, offgrid) run once each on it.
+3. **One layout, both decks**: for each cell a, a row `tap | a | b1 | tap | a | b2 | tap ...`
+   over every cell b, and `tap | b1 | a | tap | ...` in the flipped row above (25 ordered
+   pairs in 10 rows); then for each of the 22 kit cells K a band `tap | C | K | C | tap | ...`
+   over all our cells C (single-height bands twice, once flipped): 1074 instances in 54 rows,
+   74.5 x 146.9 um. Magic drc(full) and the kit deck (feol, beol, offgrid) run once each on it.
 
 Before the template rule (`tech::EDGE_LAYERS`), the same check on the cells as they were
 (NPC centred on each cell's gate contacts):
@@ -113,6 +113,8 @@ Damaged copies the check must reject (`tests/signoff_abut.rs`):
 - mux2i_1 with an lvtn box 0.05 um from its left edge: screen fails (lvtn space) against
   our cells, not against the kit (which draws no lvtn).
 
-Times: screen 2.4-3.7 s, layout 0.2 s, Magic 4.9-7.0 s, KLayout 5.6-14 s, so 13-25 s per
-check. `tests/signoff_abut.rs` (clean check, damaged NPC check, lvtn screen) took 49.5 and
-55.1 s pinned to two cores (`taskset -c 0,1`, machine shared) - what it adds to CI.
+Times (machine shared with other jobs): screen 2.4-4.2 s, layout 0.2-0.4 s, Magic 4.9-7.0 s,
+KLayout 5.6-10.6 s per check (up to 8.8 / 15.7 / 17.0 s when the machine was busiest), so
+13-25 s per check. `tests/signoff_abut.rs` (clean check, damaged-NPC check, lvtn screen)
+took 42.0 s pinned to two cores (`taskset -c 0,1`): that is what it adds to CI. The
+screen grows with (our cells) x 442, the pair rows with (our cells)^2 in 2 x (our cells) rows.
