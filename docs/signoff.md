@@ -84,8 +84,8 @@ sign-off: all 5 cells pass, abutment included
    over all our cells C (single-height bands twice, once flipped): 1074 instances in 54 rows,
    74.5 x 146.9 um. Magic drc(full) and the kit deck (feol, beol, offgrid) run once each on it.
 
-Before the template rule (`tech::EDGE_LAYERS`), the same check on the cells as they were
-(NPC centred on each cell's gate contacts):
+Before the template rule (`tech::EDGE_LAYERS`), the check on the cells as they were (NPC
+centred on each cell's gate contacts; its layout then had one pair per row, 94 rows):
 
 ```
   screen                       6626 of 8940 junctions fail (442 kit cells, 428 with NPC near an edge; ...)
