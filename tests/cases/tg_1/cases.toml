@@ -75,3 +75,12 @@ submission = "../../../labs/tg_1"
 fails = ["template", "extract", "lvs", "sim"]
 passes = ["build", "drc_magic", "drc_klayout"]
 reason = { check = "template", contains = "no `A` label on li1" }
+
+# EN and EN_B swapped on the gates: never conducts while enabled. Every checked vector
+# must be reached from one that drives Y the other way, so a held charge cannot pass.
+[[case]]
+name = "swapped_enable"
+submission = "swapped_enable"
+fails = ["lvs", "sim"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "sim", contains = "A=1 EN=1 EN_B=0 (after A=0 EN=1 EN_B=0): Y =" }
