@@ -36,6 +36,7 @@ pub struct Case {
     pub submission: Option<PathBuf>,
     pub made: Option<String>,
     pub file: Option<String>,
+    pub kit_cell: Option<String>,
     #[serde(default = "yes")]
     pub mask_hints: bool,
     #[serde(default)]
@@ -109,7 +110,11 @@ pub fn stage(lab: &str, case: &Case, reference: &Path, dir: &Path) -> PathBuf {
             let file = case.file.as_deref().expect("a made .mag case names its `file`");
             save_as_mag(reference, &cell, case.mask_hints, &target.join(file));
         }
-        _ => panic!("case {}: give either `submission` or `made = \"edit\" | \"mag\"`", case.name),
+        (None, Some("kit")) => {
+            let kit_cell = case.kit_cell.as_deref().expect("a made kit case names its `kit_cell`");
+            kit_renamed(kit_cell, &cell, &target.join(format!("{cell}.gds")));
+        }
+        _ => panic!("case {}: give either `submission` or `made = \"edit\" | \"mag\" | \"kit\"`", case.name),
     }
     target
 }
@@ -137,6 +142,17 @@ fn save_as_mag(gds: &Path, cell: &str, mask_hints: bool, mag: &Path) {
     let run = gatelabs::tool::run("magic", &args, dir, TOOL_LIMIT).unwrap();
     std::fs::remove_file(&script).unwrap();
     assert!(mag.is_file(), "magic wrote no {}:\n{}", mag.display(), run.text());
+}
+
+/// Kit cell `kit_cell`, flattened, under the name `cell` in `gds` (made at test time from
+/// the kit, never committed): a correct circuit of another topology than ours.
+fn kit_renamed(kit_cell: &str, cell: &str, gds: &Path) {
+    gatelabs::signoff::kit::copy_cell(kit_cell, gds, TOOL_LIMIT).unwrap();
+    let mut library = gds21::GdsLibrary::load(gds).unwrap();
+    for s in library.structs.iter_mut().filter(|s| s.name == kit_cell) {
+        s.name = cell.to_string();
+    }
+    library.save(gds).unwrap();
 }
 
 fn edit(spec: &EditSpec) -> Edit {

@@ -14,7 +14,7 @@ pub mod report;
 pub mod sim;
 pub mod submission;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context as _, Result};
 use checks::{CheckResult, Context};
 use expect::ExpectedVector;
 use indicatif::{ProgressBar, ProgressStyle};
@@ -80,17 +80,21 @@ impl Grade {
 pub struct Grader {
     pub lab: Lab,
     pub expected: Vec<ExpectedVector>,
+    /// The order the simulation applies the vectors in ([`sim::sequence`]).
+    pub sequence: Vec<usize>,
     /// Scratch files go to `<out_dir>/<lab>/<submission>/`.
     pub out_dir: PathBuf,
     pub limit: Duration,
 }
 
 impl Grader {
-    /// Loads lab `name` from `labs_dir` and runs its Verilog model once.
+    /// Loads lab `name` from `labs_dir`, runs its Verilog model once and plans the
+    /// simulation's vector sequence.
     pub fn new(labs_dir: &Path, name: &str, out_dir: &Path, limit: Duration) -> Result<Grader> {
         let lab = Lab::load(labs_dir, name)?;
         let expected = expect::expected_outputs(&lab, &out_dir.join(name).join(".model"))?;
-        Ok(Grader { lab, expected, out_dir: out_dir.to_path_buf(), limit })
+        let sequence = sim::sequence(&lab, &expected).with_context(|| format!("lab {name}"))?;
+        Ok(Grader { lab, expected, sequence, out_dir: out_dir.to_path_buf(), limit })
     }
 
     /// Every check of the submission at `path`; also writes `report.txt` and
@@ -101,7 +105,7 @@ impl Grader {
         let work_dir = self.out_dir.join(&self.lab.name).join(&submission.name);
         let _ = std::fs::remove_dir_all(&work_dir);
         let _ = std::fs::create_dir_all(&work_dir);
-        let mut ctx = Context::new(&self.lab, &self.expected, &submission, work_dir.clone(), self.limit);
+        let mut ctx = Context::new(&self.lab, &self.expected, &self.sequence, &submission, work_dir.clone(), self.limit);
         let checks = checks::run_all(&mut ctx);
         let grade = Grade {
             lab: self.lab.name.clone(),

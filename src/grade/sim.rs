@@ -1,8 +1,13 @@
 //! Simulation of an extracted netlist (with parasitics) over every legal input vector:
 //! one ngspice session per cell, with one circuit file per corner (tt 27 C 1.80 V and
 //! ss 125 C 1.60 V), each including the kit's fast model files once. The inputs step
-//! through the vectors from ideal sources with a finite slew, each output carries a small
-//! load, and each checked output is sampled at the end of every vector's hold time.
+//! through a [`sequence`] of vectors from ideal sources with a finite slew, each output
+//! carries a small load, and each checked output is sampled at the end of every step.
+//!
+//! An output that is not driven keeps the charge of its load, so a vector that follows
+//! one with the same output level proves nothing. The sequence therefore reaches every
+//! checked (vector, output) level from a step where the model drives that output to the
+//! opposite level, and that step is sampled too: the output must have moved.
 use super::expect::ExpectedVector;
 use super::lab::Lab;
 use crate::charz::corner::{Corner, Process};
@@ -31,12 +36,16 @@ pub fn corners() -> [Corner; 2] {
     [Corner::new(Process::Tt, 27.0), Corner::new(Process::Ss, 125.0)]
 }
 
-/// One output at one vector at one corner.
+/// One output at one step of the sequence at one corner.
 #[derive(Debug, Clone, Serialize)]
 pub struct Sample {
     pub corner: String,
+    /// Position in the sequence.
+    pub step: usize,
     /// Index into the expected vectors.
     pub vector: usize,
+    /// The vector of the step before, if any.
+    pub after: Option<usize>,
     pub output: String,
     pub expected: char,
     /// None when ngspice gave no value (did not converge, or the run failed).
@@ -54,12 +63,63 @@ pub struct SimReport {
     pub seconds: f64,
 }
 
-/// Simulates subckt `lab.cell` of `netlist`, whose ports are `ports`, in `dir`.
+/// The order the simulation applies the vectors in (indices into `expected`). Every
+/// checked output level of every vector comes right after a step that drives that output
+/// to the opposite level; a vector that is not reached that way for all its outputs at
+/// once comes again later after another step. Fails when some level can never be reached
+/// from its opposite (the model never drives the output the other way).
+pub fn sequence(lab: &Lab, expected: &[ExpectedVector]) -> Result<Vec<usize>> {
+    let checked: Vec<usize> = (0..lab.outputs.len()).filter(|&o| lab.outputs[o].checked).collect();
+    let level = |k: usize, o: usize| Some(expected[k].outputs[o]).filter(|c| matches!(c, '0' | '1'));
+    // (vector, output) levels not yet reached from the opposite level.
+    let mut open: Vec<(usize, usize)> =
+        (0..expected.len()).flat_map(|k| checked.iter().map(move |&o| (k, o))).filter(|&(k, o)| level(k, o).is_some()).collect();
+    // The levels of `k` that a step with vector `from` sets up.
+    let reached = |open: &[(usize, usize)], from: usize, k: usize| {
+        open.iter().filter(|&&(v, o)| v == k && level(from, o).is_some_and(|l| Some(l) != level(k, o))).count()
+    };
+    let mut steps: Vec<usize> = Vec::new();
+    while let Some(&(first, output)) = open.first() {
+        // Go on from the last step when some vector has a level it sets up ...
+        let next = steps.last().and_then(|&last| {
+            (0..expected.len()).map(|k| (reached(&open, last, k), k)).filter(|&(n, _)| n > 0).max_by_key(|&(n, k)| (n, std::cmp::Reverse(k)))
+        });
+        let (from, to) = match (next, steps.last()) {
+            (Some((_, k)), Some(&last)) => (last, k),
+            // ... else step first to the vector that sets up most levels of the first open one.
+            _ => {
+                let preset = (0..expected.len())
+                    .map(|p| (reached(&open, p, first), p))
+                    .filter(|&(n, _)| n > 0)
+                    .max_by_key(|&(n, p)| (n, std::cmp::Reverse(p)))
+                    .map(|(_, p)| p);
+                let Some(preset) = preset else {
+                    bail!(
+                        "the model never drives {} to {} but does at {}: the simulation cannot show that {} is driven there",
+                        lab.outputs[output].name,
+                        if level(first, output) == Some('1') { '0' } else { '1' },
+                        expected[first].describe(lab),
+                        lab.outputs[output].name
+                    );
+                };
+                steps.push(preset);
+                (preset, first)
+            }
+        };
+        open.retain(|&(k, o)| !(k == to && level(from, o).is_some_and(|l| Some(l) != level(k, o))));
+        steps.push(to);
+    }
+    Ok(steps)
+}
+
+/// Simulates subckt `lab.cell` of `netlist`, whose ports are `ports`, in `dir`, applying
+/// the vectors of `expected` in the order of `steps` (see [`sequence`]).
 pub fn simulate(
     netlist: &Path,
     ports: &[String],
     lab: &Lab,
     expected: &[ExpectedVector],
+    steps: &[usize],
     dir: &Path,
     limit: Duration,
 ) -> Result<SimReport> {
@@ -70,23 +130,25 @@ pub fn simulate(
     let mut planned = Vec::new();
     for corner in corners() {
         let file = format!("{}.cir", corner.name());
-        std::fs::write(dir.join(&file), circuit(&netlist, &instance, lab, expected, &corner)?)?;
-        let stop_ns = HOLD_NS * expected.len() as f64;
+        std::fs::write(dir.join(&file), circuit(&netlist, &instance, lab, expected, steps, &corner)?)?;
+        let stop_ns = HOLD_NS * steps.len() as f64;
         writeln!(session, "source {file}\ntran {STEP_PS}p {stop_ns}n")?;
-        for (k, vector) in expected.iter().enumerate() {
-            for (output, want) in lab.outputs.iter().zip(&vector.outputs) {
+        for (step, &k) in steps.iter().enumerate() {
+            for (output, want) in lab.outputs.iter().zip(&expected[k].outputs) {
                 if !output.checked || !matches!(want, '0' | '1') {
                     continue;
                 }
-                let name = format!("s{k}_{}", output.name.to_lowercase());
-                let at_ps = (k + 1) as f64 * HOLD_NS * 1000.0 - SAMPLE_BEFORE_END_PS;
+                let name = format!("s{step}_{}", output.name.to_lowercase());
+                let at_ps = (step + 1) as f64 * HOLD_NS * 1000.0 - SAMPLE_BEFORE_END_PS;
                 writeln!(session, "meas tran {name} find v({}) at={at_ps}p", output_node(&output.name))?;
-                writeln!(session, "echo \"{MARKER} {} {k} {} $&{name}\"", corner.name(), output.name)?;
+                writeln!(session, "echo \"{MARKER} {} {step} {} $&{name}\"", corner.name(), output.name)?;
                 let vdd = corner.supply_volts;
                 let limit_volts = if *want == '0' { output.vol_max * vdd } else { output.voh_min * vdd };
                 planned.push(Sample {
                     corner: corner.name(),
+                    step,
                     vector: k,
+                    after: step.checked_sub(1).map(|before| steps[before]),
                     output: output.name.clone(),
                     expected: *want,
                     volts: None,
@@ -108,7 +170,7 @@ pub fn simulate(
     let samples = planned
         .into_iter()
         .map(|mut s| {
-            s.volts = find_value(&run.stdout, &s.corner, s.vector, &s.output);
+            s.volts = find_value(&run.stdout, &s.corner, s.step, &s.output);
             s.passed = s.volts.is_some_and(|v| if s.expected == '0' { v <= s.limit_volts } else { v >= s.limit_volts });
             s
         })
@@ -147,7 +209,14 @@ fn instance_nodes(ports: &[String], lab: &Lab) -> Result<Vec<String>> {
 }
 
 /// The circuit of one corner: models, the netlist, supplies, input steps and loads.
-fn circuit(netlist: &Path, instance: &[String], lab: &Lab, expected: &[ExpectedVector], corner: &Corner) -> Result<String> {
+fn circuit(
+    netlist: &Path,
+    instance: &[String],
+    lab: &Lab,
+    expected: &[ExpectedVector],
+    steps: &[usize],
+    corner: &Corner,
+) -> Result<String> {
     let vdd = corner.supply_volts;
     let mut c = String::new();
     writeln!(c, "* {} at {}", lab.cell, corner.name())?;
@@ -159,11 +228,11 @@ fn circuit(netlist: &Path, instance: &[String], lab: &Lab, expected: &[ExpectedV
     writeln!(c, ".temp {}", corner.temperature_c)?;
     writeln!(c, "vsupply vpwr 0 {vdd}")?;
     for (i, pin) in lab.inputs.iter().enumerate() {
-        let level = |k: usize| if expected[k].inputs[i] { vdd } else { 0.0 };
+        let level = |step: usize| if expected[steps[step]].inputs[i] { vdd } else { 0.0 };
         let mut points = format!("0 {}", level(0));
-        for k in 1..expected.len() {
-            let t_ps = k as f64 * HOLD_NS * 1000.0;
-            write!(points, " {t_ps}p {} {}p {}", level(k - 1), t_ps + SLEW_PS, level(k))?;
+        for step in 1..steps.len() {
+            let t_ps = step as f64 * HOLD_NS * 1000.0;
+            write!(points, " {t_ps}p {} {}p {}", level(step - 1), t_ps + SLEW_PS, level(step))?;
         }
         writeln!(c, "v{0} {0} 0 pwl({points})", input_node(pin))?;
     }
@@ -175,12 +244,12 @@ fn circuit(netlist: &Path, instance: &[String], lab: &Lab, expected: &[ExpectedV
     Ok(c)
 }
 
-/// The value of the `@@ corner vector output value` line, if it holds a number.
-fn find_value(stdout: &str, corner: &str, vector: usize, output: &str) -> Option<f64> {
+/// The value of the `@@ corner step output value` line, if it holds a number.
+fn find_value(stdout: &str, corner: &str, step: usize, output: &str) -> Option<f64> {
     stdout.lines().find_map(|line| {
         let fields: Vec<&str> = line.trim().strip_prefix(MARKER)?.split_whitespace().collect();
         match fields[..] {
-            [c, k, o, value] if c == corner && k.parse() == Ok(vector) && o == output => value.parse().ok(),
+            [c, k, o, value] if c == corner && k.parse() == Ok(step) && o == output => value.parse().ok(),
             _ => None,
         }
     })
@@ -213,5 +282,63 @@ mod tests {
         assert_eq!(find_value(out, "ss_125C_1v60", 1, "Y"), None);
         assert_eq!(find_value(out, "tt_027C_1v80", 2, "Y"), None);
         assert_eq!(error_lines(out), ["Error: measure s1_y failed"]);
+    }
+
+    fn lab(outputs: &[&str]) -> Lab {
+        let output = |name: &&str| crate::grade::lab::Output { name: name.to_string(), checked: true, vol_max: 0.1, voh_min: 0.9 };
+        Lab {
+            name: "t".into(),
+            dir: Default::default(),
+            cell: "t".into(),
+            template: "unithd".into(),
+            inputs: vec!["A".into(), "B".into()],
+            outputs: outputs.iter().map(output).collect(),
+            complements: Default::default(),
+            netlist: Default::default(),
+            model: Default::default(),
+        }
+    }
+
+    /// Vectors counting up over A, B with the given output columns.
+    fn expected(columns: &[&str]) -> Vec<ExpectedVector> {
+        (0..4)
+            .map(|k| ExpectedVector {
+                inputs: vec![k & 2 != 0, k & 1 != 0],
+                outputs: columns.iter().map(|c| c.as_bytes()[k] as char).collect(),
+            })
+            .collect()
+    }
+
+    /// Every checked level of the sequence comes, somewhere, right after its opposite.
+    fn each_level_follows_its_opposite(steps: &[usize], expected: &[ExpectedVector]) -> bool {
+        expected.iter().enumerate().all(|(k, e)| {
+            e.outputs.iter().enumerate().filter(|(_, c)| matches!(c, '0' | '1')).all(|(o, &c)| {
+                steps.windows(2).any(|w| w[1] == k && matches!(expected[w[0]].outputs[o], '0' | '1') && expected[w[0]].outputs[o] != c)
+            })
+        })
+    }
+
+    #[test]
+    fn every_level_is_reached_from_the_opposite_one() {
+        // A tristate buffer: Y = A while B=1, floating otherwise (the tg_1 case).
+        let tristate = expected(&["z0z1"]);
+        let steps = sequence(&lab(&["Y"]), &tristate).unwrap();
+        assert!(each_level_follows_its_opposite(&steps, &tristate), "{steps:?}");
+        assert!(steps.iter().all(|&k| k == 1 || k == 3), "floating vectors prove nothing: {steps:?}");
+        // XOR and XNOR: both outputs flip together, so one alternating walk covers all.
+        let pair = expected(&["0110", "1001"]);
+        let steps = sequence(&lab(&["X", "XN"]), &pair).unwrap();
+        assert!(each_level_follows_its_opposite(&steps, &pair), "{steps:?}");
+        assert!(steps.len() <= 5, "{steps:?}");
+        // Two independent outputs: some vectors need two different steps before them.
+        let independent = expected(&["0011", "0101"]);
+        let steps = sequence(&lab(&["P", "Q"]), &independent).unwrap();
+        assert!(each_level_follows_its_opposite(&steps, &independent), "{steps:?}");
+    }
+
+    #[test]
+    fn an_output_never_driven_the_other_way_is_refused() {
+        let err = sequence(&lab(&["Y"]), &expected(&["1z11"])).unwrap_err().to_string();
+        assert!(err.contains("never drives Y to 0"), "{err}");
     }
 }

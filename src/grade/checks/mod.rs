@@ -60,6 +60,8 @@ pub struct Placements {
 pub struct Context<'a> {
     pub lab: &'a Lab,
     pub expected: &'a [ExpectedVector],
+    /// The simulation's vector order, indices into `expected`.
+    pub sequence: &'a [usize],
     pub submission: &'a Submission,
     /// This submission's scratch folder: `build/grade/<lab>/<submission>`.
     pub work_dir: PathBuf,
@@ -76,11 +78,12 @@ impl<'a> Context<'a> {
     pub fn new(
         lab: &'a Lab,
         expected: &'a [ExpectedVector],
+        sequence: &'a [usize],
         submission: &'a Submission,
         work_dir: PathBuf,
         limit: Duration,
     ) -> Context<'a> {
-        Context { lab, expected, submission, work_dir, limit, layout: None, extraction: None, placements: OnceLock::new() }
+        Context { lab, expected, sequence, submission, work_dir, limit, layout: None, extraction: None, placements: OnceLock::new() }
     }
 
     /// The built layout, or the outcome to report when there is none.

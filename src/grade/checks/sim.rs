@@ -1,5 +1,6 @@
 //! `sim`: the extracted netlist with R and C, simulated over every legal vector at tt and
-//! ss, each checked output compared with the Verilog model's value against the lab's
+//! ss, each checked level reached from the opposite one (see `grade::sim::sequence`), each
+//! checked output compared with the Verilog model's value against the lab's
 //! VOL/VOH thresholds. Vectors where the model leaves an output at `z` are skipped. The
 //! score is the share of samples that reach their level.
 use super::{Check, Context, Outcome};
@@ -25,7 +26,7 @@ impl Check for Sim {
             return Outcome::fail(format!("no .subckt {} in {}", ctx.lab.cell, netlist.display()));
         };
         let dir = ctx.work_dir.join("sim");
-        let report = match sim::simulate(netlist, &ports, ctx.lab, ctx.expected, &dir, ctx.limit) {
+        let report = match sim::simulate(netlist, &ports, ctx.lab, ctx.expected, ctx.sequence, &dir, ctx.limit) {
             Ok(report) => report,
             Err(e) => return Outcome::fail(format!("cannot simulate: {e:#}")),
         };
@@ -54,9 +55,12 @@ impl Check for Sim {
     }
 }
 
-/// `tt_027C_1v80 A=1 EN=1 EN_B=0: Y = 1.05 V, expected 1 (>= 1.62 V)`.
+/// `tt_027C_1v80 A=1 EN=1 EN_B=0 (after A=0 EN=1 EN_B=0): Y = 1.05 V, expected 1 (>= 1.62 V)`.
 fn describe(s: &Sample, ctx: &Context) -> String {
-    let inputs = ctx.expected[s.vector].describe(ctx.lab);
+    let mut inputs = ctx.expected[s.vector].describe(ctx.lab);
+    if let Some(before) = s.after {
+        inputs.push_str(&format!(" (after {})", ctx.expected[before].describe(ctx.lab)));
+    }
     let bound = if s.expected == '0' { "<=" } else { ">=" };
     let got = s.volts.map_or("no value".to_string(), |v| format!("{v:.3} V"));
     format!("{} {inputs}: {} = {got}, expected {} ({bound} {:.2} V)", s.corner, s.output, s.expected, s.limit_volts)
