@@ -255,9 +255,9 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
     }
     terminals.retain(|_, t| !t.is_empty());
     let mut pins = cell.pins.clone();
-    for p in &cell.pins {
+    for (p, &line) in cell.pins.iter().zip(&cell.pin_lines) {
         if !terminals.contains_key(p) {
-            return Err(fail(1, format!("pin `{p}` is not on any device of the cell")));
+            return Err(fail(line, format!("pin `{p}` is not on any device of the cell")));
         }
     }
     for rail in &template.rails {

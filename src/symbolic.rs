@@ -121,6 +121,8 @@ pub struct SymbolicCell {
     pub pins: Vec<String>,
     /// Direction of each pin, in the order of `pins`.
     pub directions: Vec<PinDirection>,
+    /// Source line of each pin's `pins` statement, in the order of `pins`.
+    pub pin_lines: Vec<usize>,
     pub strips: Vec<Strip>,
     pub file: PathBuf,
 }
@@ -172,6 +174,7 @@ pub fn parse(text: &str, file: &Path) -> Result<SymbolicCell, SourceError> {
     let mut template = None;
     let mut pins = Vec::new();
     let mut directions = Vec::new();
+    let mut pin_lines = Vec::new();
     let mut strips = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let line = index + 1;
@@ -209,6 +212,7 @@ pub fn parse(text: &str, file: &Path) -> Result<SymbolicCell, SourceError> {
                         d => return Err(err(line, format!("expected pin direction in, out or inout after `{p}:`, found `{d}`"))),
                     });
                     pins.push(p.to_string());
+                    pin_lines.push(line);
                 }
             }
             "strip" => strips.push(parse_strip(content, line).map_err(|m| err(line, m))?),
@@ -221,7 +225,7 @@ pub fn parse(text: &str, file: &Path) -> Result<SymbolicCell, SourceError> {
     if strips.is_empty() {
         return Err(err(text.lines().count().max(1), "expected at least one `strip` line".into()));
     }
-    let cell = SymbolicCell { name, template: template.unwrap_or_else(|| "unithd".into()), pins, directions, strips, file: file.to_path_buf() };
+    let cell = SymbolicCell { name, template: template.unwrap_or_else(|| "unithd".into()), pins, directions, pin_lines, strips, file: file.to_path_buf() };
     check_gate_columns(&cell).map_err(|(line, m)| err(line, m))?;
     Ok(cell)
 }

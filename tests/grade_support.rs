@@ -37,6 +37,8 @@ pub struct Case {
     pub made: Option<String>,
     pub file: Option<String>,
     pub kit_cell: Option<String>,
+    /// Lines added to a made .mag before its labels.
+    pub mag_extra: Option<String>,
     #[serde(default = "yes")]
     pub mask_hints: bool,
     #[serde(default)]
@@ -98,18 +100,29 @@ pub fn stage(lab: &str, case: &Case, reference: &Path, dir: &Path) -> PathBuf {
     let target = dir.join(&case.name);
     std::fs::create_dir_all(&target).unwrap();
     let cell = format!("gatelabs__{lab}");
+    let mag = |target: &Path| {
+        let file = case.file.as_deref().expect("a made .mag case names its `file`");
+        save_as_mag(reference, &cell, case.mask_hints, &target.join(file));
+        if let Some(extra) = &case.mag_extra {
+            let path = target.join(file);
+            let text = std::fs::read_to_string(&path).unwrap();
+            let at = text.find("<< labels >>").or_else(|| text.find("<< end >>")).expect("a .mag ends with `<< end >>`");
+            std::fs::write(&path, format!("{}{extra}\n{}", &text[..at], &text[at..])).unwrap();
+        }
+    };
     match (&case.submission, case.made.as_deref()) {
         (Some(from), None) => copy_files(&root().join("tests/cases").join(lab).join(from), &target),
+        (Some(from), Some("mag")) => {
+            copy_files(&root().join("tests/cases").join(lab).join(from), &target);
+            mag(&target);
+        }
         (None, Some("edit")) => {
             let edits: Vec<Edit> = case.edits.iter().map(edit).collect();
             let count = edit_gds(reference, &cell, &edits, &target.join(format!("{cell}.gds")), TOOL_LIMIT).unwrap();
             let removals = case.edits.iter().filter(|e| e.op == "remove").count();
             assert!(removals == 0 || count.removed > 0, "case {}: the remove edits hit no shape", case.name);
         }
-        (None, Some("mag")) => {
-            let file = case.file.as_deref().expect("a made .mag case names its `file`");
-            save_as_mag(reference, &cell, case.mask_hints, &target.join(file));
-        }
+        (None, Some("mag")) => mag(&target),
         (None, Some("kit")) => {
             let kit_cell = case.kit_cell.as_deref().expect("a made kit case names its `kit_cell`");
             kit_renamed(kit_cell, &cell, &target.join(format!("{cell}.gds")));

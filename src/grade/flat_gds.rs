@@ -63,11 +63,30 @@ pub struct GdsFile {
     scale: f64,
 }
 
+/// What is wrong with an unreadable GDS file, as a phrase (gds21 only prints its debug form).
+fn gds_problem(error: &gds21::GdsError) -> String {
+    use gds21::GdsError;
+    match error {
+        GdsError::Boxed(inner) => match inner.downcast_ref::<std::io::Error>() {
+            Some(io) if io.kind() == std::io::ErrorKind::UnexpectedEof => {
+                "it ends in the middle of a record (cut short, or written incompletely)".into()
+            }
+            _ => format!("it cannot be read ({inner})"),
+        },
+        GdsError::Parse { msg, bytepos, .. } => format!("{} at byte {bytepos}", msg.trim_end_matches('.')),
+        GdsError::Str(msg) => msg.clone(),
+        GdsError::RecordLen(n) => format!("a record has the impossible length {n}"),
+        GdsError::InvalidDataType(t) => format!("a record has the unknown data type {t}"),
+        GdsError::InvalidRecordType(t) => format!("a record has the unknown record type {t}"),
+        GdsError::RecordDecode(..) | GdsError::Unsupported(..) => "it holds a record this reader does not support".into(),
+    }
+}
+
 impl GdsFile {
     pub fn read(path: &Path) -> Result<GdsFile> {
         let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
         let library = GdsLibrary::from_bytes(&bytes)
-            .map_err(|e| anyhow::anyhow!("{} is not a readable GDS file: {e:?}", path.display()))?;
+            .map_err(|e| anyhow::anyhow!("{} is not a readable GDS file: {}", path.display(), gds_problem(&e)))?;
         let scale = library.units.db_unit() * 1e9;
         if !(scale.is_finite() && scale > 0.0) {
             bail!("{} has a bad database unit {}", path.display(), library.units.db_unit());
@@ -216,6 +235,17 @@ impl Affine {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_cut_short_file_is_named_in_a_sentence() {
+        let dir = tempfile::tempdir().unwrap();
+        let gds = dir.path().join("cut.gds");
+        let whole = crate::write::gds::to_bytes(&crate::build::CellSources::new(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/cells/tg_1"))).build().unwrap().layout).unwrap();
+        std::fs::write(&gds, &whole[..whole.len() / 2]).unwrap();
+        let message = GdsFile::read(&gds).err().expect("half a file does not read").to_string();
+        assert!(message.starts_with(&format!("{} is not a readable GDS file: it ends", gds.display())), "{message}");
+        assert!(!message.contains("Boxed"), "{message}");
+    }
 
     #[test]
     fn a_reflected_rotated_placement_maps_points_like_gds() {

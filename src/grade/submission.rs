@@ -1,7 +1,8 @@
 //! What a student handed in, and where it is: a completed symbolic source (`.sym` plus
 //! `.route`), a Magic `.mag`, or a `.gds`, given as the file itself or a folder holding it.
 //! A folder that holds no single submission is a batch: each subfolder and each source
-//! file in it is one submission.
+//! file in it is one submission. A `.mag` that another `.mag` of its folder uses is a
+//! subcell, not a submission of its own.
 //!
 //! Problems with the input itself (missing, empty, too big, ambiguous) are kept on the
 //! submission as a message, so the grader reports them as a failed build instead of
@@ -40,6 +41,8 @@ pub struct Submission {
     pub name: String,
     pub path: PathBuf,
     pub source: Result<Source, String>,
+    /// Things the student should know that do not fail a check (a source not graded).
+    pub warnings: Vec<String>,
 }
 
 impl Submission {
@@ -47,12 +50,12 @@ impl Submission {
     /// when a folder holds several (`<lab>.sym`, `<cell>.mag`, `<cell>.gds`).
     pub fn resolve(path: &Path, lab: &str, cell: &str) -> Submission {
         let name = path.file_name().map_or_else(|| path.display().to_string(), |n| n.to_string_lossy().into_owned());
-        let source = if path.is_dir() {
+        let (source, warnings) = if path.is_dir() {
             folder_source(path, lab, cell)
         } else {
-            file_source(path)
+            (file_source(path), Vec::new())
         };
-        Submission { name, path: path.to_path_buf(), source }
+        Submission { name, path: path.to_path_buf(), source, warnings }
     }
 }
 
@@ -91,10 +94,27 @@ fn is_source_file(path: &Path) -> bool {
     path.is_file() && SOURCE_EXTENSIONS.contains(&extension(path).as_str())
 }
 
+/// The source files of `dir`, without the `.mag` subcells other `.mag` files use.
 fn source_files(dir: &Path) -> Vec<PathBuf> {
     let mut files: Vec<PathBuf> = visible_entries(dir).into_iter().filter(|p| is_source_file(p)).collect();
+    let mags: Vec<&PathBuf> = files.iter().filter(|p| extension(p) == "mag").collect();
+    let used: Vec<String> = mags.iter().flat_map(|mag| mag_uses(mag)).collect();
+    files.retain(|p| extension(p) != "mag" || !used.iter().any(|u| p.file_stem().is_some_and(|s| s.to_string_lossy() == *u)));
     files.sort();
     files
+}
+
+/// The cells a `.mag` places (`use <cell> <instance>` lines); none when it cannot be read.
+fn mag_uses(mag: &Path) -> Vec<String> {
+    if std::fs::metadata(mag).map_or(true, |m| m.len() > MAX_FILE_BYTES) {
+        return Vec::new();
+    }
+    let text = std::fs::read_to_string(mag).unwrap_or_default();
+    text.lines().filter_map(|l| l.strip_prefix("use ")?.split_whitespace().next().map(String::from)).collect()
+}
+
+fn file_names(paths: &[PathBuf]) -> String {
+    paths.iter().filter_map(|p| p.file_name()).map(|n| n.to_string_lossy()).collect::<Vec<_>>().join(", ")
 }
 
 fn preferred_file(dir: &Path, lab: &str, cell: &str) -> Option<PathBuf> {
@@ -104,19 +124,29 @@ fn preferred_file(dir: &Path, lab: &str, cell: &str) -> Option<PathBuf> {
         .find(|p| p.is_file())
 }
 
-fn folder_source(dir: &Path, lab: &str, cell: &str) -> Result<Source, String> {
-    if let Some(file) = preferred_file(dir, lab, cell) {
-        return file_source(&file);
-    }
-    match source_files(dir).as_slice() {
-        [] => Err(format!("{} holds no .sym, .mag or .gds file", dir.display())),
-        [one] => file_source(one),
-        many => Err(format!(
-            "{} holds several sources ({}); name the intended one {lab}.sym, {cell}.mag or {cell}.gds",
-            dir.display(),
-            many.iter().filter_map(|p| p.file_name()).map(|n| n.to_string_lossy()).collect::<Vec<_>>().join(", ")
-        )),
-    }
+/// The source of a one-submission folder, and a warning naming any source left ungraded.
+fn folder_source(dir: &Path, lab: &str, cell: &str) -> (Result<Source, String>, Vec<String>) {
+    let sources = source_files(dir);
+    let Some(file) = preferred_file(dir, lab, cell) else {
+        let source = match sources.as_slice() {
+            [] => Err(format!("{} holds no .sym, .mag or .gds file", dir.display())),
+            [one] => file_source(one),
+            many => Err(format!(
+                "{} holds several sources ({}); name the intended one {lab}.sym, {cell}.mag or {cell}.gds",
+                dir.display(),
+                file_names(many)
+            )),
+        };
+        return (source, Vec::new());
+    };
+    let others: Vec<PathBuf> = sources.into_iter().filter(|p| *p != file).collect();
+    let chosen = file_names(std::slice::from_ref(&file));
+    let warnings = if others.is_empty() {
+        Vec::new()
+    } else {
+        vec![format!("{} holds {} as well as {chosen}: graded {chosen}, not the others", dir.display(), file_names(&others))]
+    };
+    (file_source(&file), warnings)
 }
 
 /// `21.0 MB`, `20 MB`, `64 kB`.
@@ -177,5 +207,29 @@ mod tests {
         assert_eq!(batch_entries(dir.path()).len(), 2);
         touch("tg_1.sym");
         assert!(!is_batch(dir.path(), "tg_1", "gatelabs__tg_1"), "the lab's named source makes it one submission");
+    }
+
+    #[test]
+    fn a_folder_of_mag_files_is_its_top_cell_whatever_its_name() {
+        let dir = tempfile::tempdir().unwrap();
+        let write = |name: &str, text: &str| std::fs::write(dir.path().join(name), text).unwrap();
+        write("thin.mag", "magic\nuse inv inv_0\n<< end >>\n");
+        write("inv.mag", "magic\n<< end >>\n");
+        assert!(!is_batch(dir.path(), "tg_1", "gatelabs__tg_1"), "a top .mag and its subcell are one submission");
+        let s = Submission::resolve(dir.path(), "tg_1", "gatelabs__tg_1");
+        assert_eq!(s.source, Ok(Source::Mag(dir.path().join("thin.mag"))));
+        assert!(s.warnings.is_empty());
+    }
+
+    #[test]
+    fn a_source_left_ungraded_is_warned_about() {
+        let dir = tempfile::tempdir().unwrap();
+        for name in ["tg_1.sym", "tg_1.route", "thin.mag"] {
+            std::fs::write(dir.path().join(name), "x").unwrap();
+        }
+        let s = Submission::resolve(dir.path(), "tg_1", "gatelabs__tg_1");
+        assert!(matches!(s.source, Ok(Source::Symbolic { .. })));
+        assert_eq!(s.warnings.len(), 1);
+        assert!(s.warnings[0].contains("holds thin.mag as well as tg_1.sym: graded tg_1.sym"), "{}", s.warnings[0]);
     }
 }

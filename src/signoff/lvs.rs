@@ -17,6 +17,38 @@ pub struct Mismatch {
     pub reference: String,
 }
 
+/// One device property that differs between two matched devices.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct PropertyMismatch {
+    /// The matched devices as netgen names them: `model:instance`.
+    pub layout_device: String,
+    pub reference_device: String,
+    /// netgen's property name (`w`, `l`, `nf`, `m`).
+    pub property: String,
+    pub layout: String,
+    pub reference: String,
+}
+
+impl PropertyMismatch {
+    /// `device MN (sky130_fd_pr__nfet_01v8): W is 0.52 in the layout, 0.42 in the reference`.
+    pub fn describe(&self) -> String {
+        let (model, name) = self.reference_device.rsplit_once(':').unwrap_or(("", &self.reference_device));
+        let property = match self.property.as_str() {
+            p @ ("w" | "l") => p.to_uppercase(),
+            p => p.to_string(),
+        };
+        format!("device {name} ({model}): {property} is {} in the layout, {} in the reference", self.layout, self.reference)
+    }
+}
+
+/// How many devices of one model each side has.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct ModelCount {
+    pub model: String,
+    pub layout: u32,
+    pub reference: u32,
+}
+
 #[derive(Debug, Clone, Default, Serialize)]
 pub struct LvsReport {
     /// Final result says the circuits match uniquely, with no property or pin errors.
@@ -33,6 +65,12 @@ pub struct LvsReport {
     pub device_mismatches: Vec<Mismatch>,
     /// Summary rows (device classes, device and net counts) whose two sides differ.
     pub count_differences: Vec<Mismatch>,
+    /// Device count of every model in the summary, on both sides, sorted by model.
+    pub model_counts: Vec<ModelCount>,
+    /// netgen said `Netlists do not match`: the device graphs differ.
+    pub graphs_differ: bool,
+    /// Properties of matched devices that differ.
+    pub property_mismatches: Vec<PropertyMismatch>,
     pub report_file: PathBuf,
     pub seconds: f64,
 }
@@ -41,11 +79,13 @@ impl LvsReport {
     /// A few lines saying what differs, for a person.
     pub fn summary(&self) -> String {
         let mut lines = vec![format!("final result: {}", self.final_result)];
+        lines.extend(self.property_mismatches.iter().map(|p| format!("property: {}", p.describe())));
+        // What differs in the circuit first; pin matching only means something after.
         let groups = [
             ("count", &self.count_differences),
-            ("pin", &self.mismatched_pins),
             ("net", &self.net_mismatches),
             ("device", &self.device_mismatches),
+            ("pin", &self.mismatched_pins),
         ];
         for (what, list) in groups {
             lines.extend(list.iter().map(|m| {
@@ -123,7 +163,28 @@ pub fn parse_netgen_report(text: &str) -> LvsReport {
     let mut report = LvsReport::default();
     // The listing a `Net:` or `Instance:` row belongs to changes with these headings.
     let mut in_net_listing = false;
+    // The `model:a vs. model:b:` pair whose property rows follow.
+    let mut property_devices: Option<(String, String)> = None;
     for line in text.lines() {
+        report.graphs_differ |= line.starts_with("Netlists do not match");
+        if let Some((a, b)) = line.strip_suffix(':').and_then(|l| l.split_once(" vs. ")) {
+            property_devices = Some((a.trim().to_string(), b.trim().to_string()));
+            continue;
+        }
+        if let (Some((layout_device, reference_device)), Some((property, values))) =
+            (&property_devices, line.split_once(" circuit1: "))
+        {
+            let (layout, reference) = values.split_once(" circuit2: ").unwrap_or((values, ""));
+            let first = |s: &str| s.split_whitespace().next().unwrap_or("").to_string();
+            report.property_mismatches.push(PropertyMismatch {
+                layout_device: layout_device.clone(),
+                reference_device: reference_device.clone(),
+                property: property.trim().to_string(),
+                layout: first(layout),
+                reference: first(reference),
+            });
+            continue;
+        }
         if let Some(result) = line.strip_prefix("Final result:") {
             report.final_result = result.trim().to_string();
         }
@@ -147,13 +208,26 @@ pub fn parse_netgen_report(text: &str) -> LvsReport {
                 .device_mismatches
                 .push(pair(left, right, "Instance:"));
         } else if is_count_row(left) || is_count_row(right) {
-            if left != right {
+            for (side, cell) in [(0, left), (1, right)] {
+                if let Some((model, n)) = class_count(cell) {
+                    let entry = match report.model_counts.iter_mut().find(|c| c.model == model) {
+                        Some(entry) => entry,
+                        None => {
+                            report.model_counts.push(ModelCount { model, layout: 0, reference: 0 });
+                            report.model_counts.last_mut().expect("just pushed")
+                        }
+                    };
+                    *(if side == 0 { &mut entry.layout } else { &mut entry.reference }) = n;
+                }
+            }
+            if without_marker(left) != without_marker(right) {
                 report.count_differences.push(pair(left, right, ""));
             }
         } else if left.contains("**Mismatch**") || right.contains("**Mismatch**") {
             report.mismatched_pins.push(pair(left, right, ""));
         }
     }
+    report.model_counts.sort_by(|a, b| a.model.cmp(&b.model));
     report.matched = report.final_result.starts_with("Circuits match uniquely")
         && !report.property_errors
         && !report.pin_matching_failed;
@@ -162,22 +236,23 @@ pub fn parse_netgen_report(text: &str) -> LvsReport {
 
 /// Summary rows: `Number of devices: 2`, `Number of nets: 6`, `sky130_fd_pr__nfet_01v8 (1)`.
 fn is_count_row(cell: &str) -> bool {
-    let cell = cell.replace("**Mismatch**", "");
-    let class_count = cell.trim().split_once(" (").is_some_and(|(class, n)| {
-        !class.contains(' ')
-            && n.strip_suffix(')')
-                .is_some_and(|n| n.parse::<u32>().is_ok())
-    });
-    cell.starts_with("Number of ") || class_count
+    without_marker(cell).starts_with("Number of ") || class_count(cell).is_some()
+}
+
+/// `sky130_fd_pr__nfet_01v8 (1)` -> the model and its count.
+fn class_count(cell: &str) -> Option<(String, u32)> {
+    let (class, n) = without_marker(cell).split_once(" (")?;
+    let n = n.strip_suffix(')')?.parse().ok()?;
+    (!class.contains(' ')).then(|| (class.to_string(), n))
+}
+
+/// The cell text without netgen's `**Mismatch**` marker, which a narrow column cuts short.
+fn without_marker(cell: &str) -> &str {
+    cell.split("**Mismatch").next().unwrap_or(cell).trim()
 }
 
 fn pair(left: &str, right: &str, prefix: &str) -> Mismatch {
-    let clean = |s: &str| {
-        s.trim_start_matches(prefix)
-            .replace("**Mismatch**", "")
-            .trim()
-            .to_string()
-    };
+    let clean = |s: &str| without_marker(s.trim_start_matches(prefix)).to_string();
     Mismatch {
         layout: clean(left),
         reference: clean(right),
@@ -229,6 +304,35 @@ Final result: Top level cell failed pin matching.
             }]
         );
         assert_eq!(r.count_differences.len(), 2);
+        assert!(r.graphs_differ);
+        assert_eq!(r.model_counts, [ModelCount { model: "sky130_fd_pr__nfet_01v8".into(), layout: 1, reference: 2 }]);
+    }
+
+    #[test]
+    fn property_errors_name_the_device_the_property_and_both_values() {
+        let text = "\
+Netlists match uniquely with property errors.
+sky130_fd_pr__nfet_01v8:0 vs. sky130_fd_pr__nfet_01v8:MN:
+ w circuit1: 0.52   circuit2: 0.42   (delta=21.3%, cutoff=1%)
+
+Final result: Circuits match uniquely.
+Property errors were found.
+";
+        let r = parse_netgen_report(text);
+        assert!(!r.matched && !r.graphs_differ);
+        assert_eq!(r.property_mismatches.len(), 1);
+        assert_eq!(
+            r.property_mismatches[0].describe(),
+            "device MN (sky130_fd_pr__nfet_01v8): W is 0.52 in the layout, 0.42 in the reference"
+        );
+    }
+
+    #[test]
+    fn a_marker_cut_short_by_the_column_is_no_part_of_a_count() {
+        let row = "sky130_fd_pr__pfet_01v8_hvt (5)            |sky130_fd_pr__pfet_01v8_hvt (4) **Mismatch \n";
+        let r = parse_netgen_report(row);
+        assert_eq!(r.count_differences[0].reference, "sky130_fd_pr__pfet_01v8_hvt (4)");
+        assert_eq!(r.model_counts[0].reference, 4);
     }
 
     #[test]

@@ -16,43 +16,49 @@ impl Check for Build {
     }
 
     fn run(&self, ctx: &mut Context) -> Outcome {
-        let source = match &ctx.submission.source {
-            Ok(source) => source.clone(),
-            Err(problem) => return Outcome::fail(problem.clone()),
-        };
-        let made = match &source {
-            Source::Symbolic { sym, route } => from_symbolic(sym, route, &ctx.work_dir, ctx.limit),
-            Source::Mag(mag) => mag_to_gds(mag, &ctx.work_dir, ctx.limit),
-            Source::Gds(gds) => std::path::absolute(gds).map_err(|e| format!("{}: {e}", gds.display())),
-        };
-        let gds = match made {
-            Ok(gds) => gds,
-            Err(problem) => return Outcome::fail(problem),
-        };
-        let file = match GdsFile::read(&gds) {
-            Ok(file) => file,
-            Err(e) => return Outcome::fail(format!("{e:#}")),
-        };
-        let cell = &ctx.lab.cell;
-        let shown = source.main_file().file_name().unwrap_or_default().to_string_lossy().into_owned();
-        if !file.has_cell(cell) {
-            let tops = file.top_cells();
-            let found = if tops.is_empty() { "no cell at all".to_string() } else { tops.join(", ") };
-            return Outcome::fail(format!("top cell is {found}; the lab expects `{cell}`"));
-        }
-        match file.flatten(cell) {
-            Ok(flat) if flat.boxes.is_empty() => return Outcome::fail(format!("cell `{cell}` draws nothing")),
-            Ok(_) => {}
-            Err(e) => return Outcome::fail(format!("{e:#}")),
-        }
-        ctx.layout = Some(BuiltLayout { gds: gds.clone(), top: cell.clone() });
-        let how = match source {
-            Source::Symbolic { .. } => "built from",
-            Source::Mag(_) => "converted by Magic from",
-            Source::Gds(_) => "read from",
-        };
-        Outcome::pass(format!("{cell} {how} {shown}")).with_file(gds)
+        let warnings = ctx.submission.warnings.iter().map(|w| format!("warning: {w}"));
+        build(ctx).with_details(warnings.collect::<Vec<_>>())
     }
+}
+
+fn build(ctx: &mut Context) -> Outcome {
+    let source = match &ctx.submission.source {
+        Ok(source) => source.clone(),
+        Err(problem) => return Outcome::fail(problem.clone()),
+    };
+    let made = match &source {
+        Source::Symbolic { sym, route } => from_symbolic(sym, route, &ctx.work_dir, ctx.limit),
+        Source::Mag(mag) => mag_to_gds(mag, &ctx.lab.cell, &ctx.work_dir, ctx.limit),
+        Source::Gds(gds) => std::path::absolute(gds).map_err(|e| format!("{}: {e}", gds.display())),
+    };
+    let gds = match made {
+        Ok(gds) => gds,
+        Err(problem) => return Outcome::fail(problem),
+    };
+    let file = match GdsFile::read(&gds) {
+        Ok(file) => file,
+        Err(e) => return Outcome::fail(format!("{e:#}")),
+    };
+    let cell = &ctx.lab.cell;
+    let shown = source.main_file().file_name().unwrap_or_default().to_string_lossy().into_owned();
+    let handed_in = source.main_file().display();
+    if !file.has_cell(cell) {
+        let tops = file.top_cells();
+        let found = if tops.is_empty() { "no cell at all".to_string() } else { tops.join(", ") };
+        return Outcome::fail(format!("{handed_in}: top cell is {found}; the lab expects `{cell}`"));
+    }
+    match file.flatten(cell) {
+        Ok(flat) if flat.boxes.is_empty() => return Outcome::fail(format!("{handed_in}: cell `{cell}` draws nothing")),
+        Ok(_) => {}
+        Err(e) => return Outcome::fail(format!("{handed_in}: {e:#}")),
+    }
+    ctx.layout = Some(BuiltLayout { gds: gds.clone(), top: cell.clone() });
+    let how = match source {
+        Source::Symbolic { .. } => "built from",
+        Source::Mag(_) => "converted by Magic from",
+        Source::Gds(_) => "read from",
+    };
+    Outcome::pass(format!("{cell} {how} {shown}")).with_file(gds)
 }
 
 /// Builds the symbolic source and writes `<work>/<cell>.gds`. The builder runs on its own
@@ -73,20 +79,23 @@ fn from_symbolic(sym: &Path, route: &Path, work: &Path, limit: Duration) -> Resu
     std::path::absolute(&gds).map_err(|e| e.to_string())
 }
 
-/// Has Magic read `mag` (cell name = file stem, subcells from its folder) and write
-/// `<work>/<stem>.gds`.
-fn mag_to_gds(mag: &Path, work: &Path, limit: Duration) -> Result<PathBuf, String> {
+/// Has Magic read `mag` (subcells from its folder) and write it as cell `cell` to
+/// `<work>/<cell>.gds`. Magic names a cell after its file, so the top is renamed: a
+/// `.mag` is graded whatever its file name.
+fn mag_to_gds(mag: &Path, cell: &str, work: &Path, limit: Duration) -> Result<PathBuf, String> {
     let mag = std::path::absolute(mag).map_err(|e| e.to_string())?;
     let stem = mag.file_stem().unwrap_or_default().to_string_lossy().into_owned();
     let folder = mag.parent().unwrap_or(Path::new("/")).to_path_buf();
     std::fs::create_dir_all(work).map_err(|e| format!("{}: {e}", work.display()))?;
     let work = std::path::absolute(work).map_err(|e| e.to_string())?;
-    let gds = work.join(format!("{stem}.gds"));
+    let gds = work.join(format!("{cell}.gds"));
+    let rename = if stem == cell { String::new() } else { format!("cellname rename {{{stem}}} {{{cell}}}\n") };
     let _ = std::fs::remove_file(&gds);
     let script = work.join("mag_to_gds.tcl");
     let text = format!(
         "addpath {{{folder}}}\n\
          load {{{stem}}}\n\
+         {rename}\
          gds write {{{gds}}}\n\
          puts \"GRADE|written\"\n\
          quit -noprompt\n",
@@ -104,6 +113,17 @@ fn mag_to_gds(mag: &Path, work: &Path, limit: Duration) -> Result<PathBuf, Strin
     }
     if let Some(problem) = log.lines().find(|l| l.contains("format error") || l.starts_with("First line in file must be")) {
         return Err(format!("Magic could not read {}: {}", mag.display(), problem.trim()));
+    }
+    if let Some(missing) = log.lines().find_map(|l| l.trim().strip_prefix("Failed on cell ")) {
+        let missing = missing.trim_end_matches('.');
+        return Err(format!(
+            "{} uses cell `{missing}`, but Magic found no readable {missing}.mag in {}: hand in every subcell's .mag in the same folder",
+            mag.display(),
+            folder.display()
+        ));
+    }
+    if let Some(problem) = log.lines().find(|l| l.starts_with("I/O error in writing")) {
+        return Err(format!("Magic could not convert {}: {}", mag.display(), problem.trim()));
     }
     if !log.contains("GRADE|written") || !gds.is_file() {
         let tail: Vec<&str> = log.lines().rev().take(8).collect::<Vec<_>>().into_iter().rev().collect();

@@ -1,9 +1,15 @@
 //! `lvs`: netgen compares the extracted devices-only netlist with the lab's reference
-//! netlist; a failure lists the differing counts, pins, nets and devices.
+//! netlist. A failure's reason names the first cause in the order a person fixes them:
+//! device counts by model, then devices wired differently (the nets that differ), then
+//! device properties (W, L, nf: layout value vs reference), then pins. Details list
+//! everything that differs, pins last.
 use super::{Check, Context, Outcome};
-use crate::signoff;
+use crate::signoff::{self, LvsReport};
 
 pub struct Lvs;
+
+/// Differing nets named in a reason.
+const SHOWN_NETS: usize = 6;
 
 impl Check for Lvs {
     fn name(&self) -> &'static str {
@@ -19,19 +25,53 @@ impl Check for Lvs {
             Ok(report) => report,
             Err(e) => return Outcome::fail(format!("netgen failed: {e}")),
         };
+        let reference = file_name(&ctx.lab.netlist);
         let outcome = if report.matched {
-            Outcome::pass(format!("matches {}", file_name(&ctx.lab.netlist)))
+            Outcome::pass(format!("matches {reference}"))
         } else {
-            let differing = report.net_mismatches.len() + report.device_mismatches.len() + report.mismatched_pins.len();
-            Outcome::fail(format!(
-                "does not match {}: {} ({differing} differing nets, devices or pins)",
-                file_name(&ctx.lab.netlist),
-                report.final_result
-            ))
-            .with_details(report.summary().lines().skip(1).map(String::from))
+            Outcome::fail(format!("does not match {reference}: {}", first_cause(&report)))
+                .with_details(report.summary().lines().map(String::from))
         };
         outcome.with_file(report.report_file)
     }
+}
+
+/// The first thing to fix, as one sentence.
+fn first_cause(report: &LvsReport) -> String {
+    let counts: Vec<String> = report
+        .model_counts
+        .iter()
+        .filter(|c| c.layout != c.reference)
+        .map(|c| format!("{} {} in the layout vs {} in the reference", c.model, c.layout, c.reference))
+        .collect();
+    if !counts.is_empty() {
+        return format!("the device graphs differ: {}", counts.join(", "));
+    }
+    if report.graphs_differ {
+        let nets = |side: fn(&signoff::lvs::Mismatch) -> &str| {
+            let names: Vec<&str> = report.net_mismatches.iter().map(side).filter(|n| !n.starts_with('(')).collect();
+            let more = names.len().saturating_sub(SHOWN_NETS);
+            let mut shown = names.into_iter().take(SHOWN_NETS).collect::<Vec<_>>().join(", ");
+            if more > 0 {
+                shown.push_str(&format!(" and {more} more"));
+            }
+            shown
+        };
+        return format!(
+            "the devices are wired differently (same device counts); nets that differ: {} in the layout, {} in the reference",
+            nets(|m| &m.layout),
+            nets(|m| &m.reference)
+        );
+    }
+    if let Some(first) = report.property_mismatches.first() {
+        let more = report.property_mismatches.len() - 1;
+        let more = if more > 0 { format!(" (and {more} more property differences)") } else { String::new() };
+        return format!("{}{more}", first.describe());
+    }
+    if let Some(pin) = report.mismatched_pins.first() {
+        return format!("the circuits match but the pins do not: layout pin `{}` matches reference `{}`", pin.layout, pin.reference);
+    }
+    report.final_result.clone()
 }
 
 fn file_name(path: &std::path::Path) -> String {

@@ -1,7 +1,8 @@
 //! `template`: the cell fits the lab's frame. Read from the GDS (gds21, flattened):
 //! areaid.standardc present with its corner at the origin, the frame's height, a width
 //! that is a whole number of sites, met1 rails across the full width, supply labels on
-//! met1, and every signal pin labelled on li1 over li1. The score is the share of items
+//! met1, every signal pin labelled on li1 over li1, and no shape outside the frame (past
+//! the rails' and bands' overhang the template allows). The score is the share of items
 //! that hold.
 use super::{Check, Context, Outcome};
 use crate::grade::flat_gds::{Box2, FlatCell, GdsFile};
@@ -82,9 +83,55 @@ fn items(flat: &FlatCell, frame: &Frame, pins: &[&str]) -> Vec<Item> {
     for pin in pins {
         items.push(("pin", labelled(flat, pin, Layer::Li1)));
     }
+    items.push(("frame", inside_frame(flat, frame, width)));
     let on_li1: Vec<&str> = texts_on(flat, Layer::Li1).map(|t| t.text.as_str()).filter(|t| !pins.contains(t)).collect();
     items.push(("extra pins", check(on_li1.is_empty(), || format!("li1 labels the lab does not have: {}", on_li1.join(", ")))));
     items
+}
+
+/// Every shape lies within the cell's width (nwell: plus the template's well overhang) and
+/// between the lowest and highest edge of the template's rails, wells and implant bands.
+fn inside_frame(flat: &FlatCell, frame: &Frame, width: f64) -> Result<(), String> {
+    let half_rail = frame.rail_width / 2;
+    let bands = frame.rails.iter().map(|r| (r.y - half_rail, r.y + half_rail));
+    let bands = bands.chain(frame.nwells.iter().copied()).chain(frame.implants.iter().map(|&(_, y0, y1)| (y0, y1)));
+    let (y_low, y_high) = bands.fold((0, frame.height), |(lo, hi), (y0, y1)| (lo.min(y0), hi.max(y1)));
+    let nwell = Layer::Nwell.drawing();
+    let outside: Vec<&(GdsLayer, Box2)> = flat
+        .boxes
+        .iter()
+        .filter(|(layer, b)| {
+            let overhang = if *layer == nwell { frame.well_overhang as f64 } else { 0.0 };
+            b.x0 < -overhang - TOLERANCE
+                || b.x1 > width + overhang + TOLERANCE
+                || b.y0 < y_low as f64 - TOLERANCE
+                || b.y1 > y_high as f64 + TOLERANCE
+        })
+        .collect();
+    let Some((layer, b)) = outside.first() else {
+        return Ok(());
+    };
+    let more = if outside.len() > 1 { format!(" and {} more", outside.len() - 1) } else { String::new() };
+    let um = |nm: f64| nm / 1000.0;
+    Err(format!(
+        "{} shape ({:.3}, {:.3})-({:.3}, {:.3}) um{more} outside the cell frame x 0 to {:.3}, y {:.3} to {:.3} um",
+        layer_name(*layer),
+        um(b.x0),
+        um(b.y0),
+        um(b.x1),
+        um(b.y1),
+        um(width),
+        um(y_low as f64),
+        um(y_high as f64)
+    ))
+}
+
+/// `met1` for a kit layer's drawing purpose, else `68/5`.
+fn layer_name(layer: GdsLayer) -> String {
+    match Layer::ALL.iter().find(|l| l.drawing() == layer) {
+        Some(l) => l.name().to_string(),
+        None => format!("{}/{}", layer.layer, layer.datatype),
+    }
 }
 
 fn near(a: f64, b: f64) -> bool {

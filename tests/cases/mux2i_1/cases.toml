@@ -45,3 +45,13 @@ submission = "../../../labs/mux2i_1"
 fails = ["lvs", "sim"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
+
+# The kit's mux2i_1 renamed: a correct mux of another topology (no TGs). LVS must say
+# the device graphs differ (device counts by model) before any pin matching.
+[[case]]
+name = "kit_topology"
+made = "kit"
+kit_cell = "sky130_fd_sc_hd__mux2i_1"
+fails = ["lvs"]
+passes = ["build", "extract"]
+reason = { check = "lvs", contains = "the device graphs differ: sky130_fd_pr__nfet_01v8 " }

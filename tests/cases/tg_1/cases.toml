@@ -7,6 +7,10 @@
 #   made = "mag":  the reference read by Magic and saved as the .mag `file`; with
 #                  mask_hints (the default) its implant layers are kept as drawn,
 #                  without them Magic regenerates implants around each diffusion
+#                  (`mag_extra`: lines added before its labels); with `submission` too,
+#                  the .mag is written beside that folder's files
+#   made = "kit":  kit cell `kit_cell` flattened and renamed gatelabs__tg_1 (made from
+#                  the kit at test time, never committed)
 # `fails` lists checks that must fail, `passes` checks that must pass, and `reason`
 # text the named check's reason (or details) must contain.
 
@@ -44,12 +48,31 @@ submission = "wrong_top"
 fails = ["build"]
 reason = { check = "build", contains = "top cell is gatelabs__tgate; the lab expects `gatelabs__tg_1`" }
 
+# Magic names a cell after its file: a .mag is graded whatever its file name.
 [[case]]
-name = "wrong_top_mag"
+name = "mag_any_name"
 made = "mag"
-file = "tg_1.mag"
+file = "thin.mag"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
+reason = { check = "build", contains = "converted by Magic from thin.mag" }
+
+# A .mag placing a cell that is not handed in: a sentence naming the file and the cell.
+[[case]]
+name = "mag_missing_cell"
+made = "mag"
+file = "thin.mag"
+mag_extra = "use missing_cell missing_cell_0\ntimestamp 0\ntransform 1 0 100 0 1 100\nbox 0 0 10 10"
 fails = ["build"]
-reason = { check = "build", contains = "top cell is tg_1" }
+reason = { check = "build", contains = "thin.mag uses cell `missing_cell`, but Magic found no readable missing_cell.mag in" }
+
+# A folder with the lab's .sym and a .mag: the .sym is graded and the .mag named in a warning.
+[[case]]
+name = "sym_and_mag"
+submission = "../../../cells/tg_1"
+made = "mag"
+file = "thin.mag"
+passes = ["build"]
+reason = { check = "build", contains = "holds thin.mag as well as tg_1.sym: graded tg_1.sym" }
 
 # A 0.10 um met1 sliver 0.10 um beside the A wire: too narrow, too close, too small.
 [[case]]
@@ -84,3 +107,37 @@ submission = "swapped_enable"
 fails = ["lvs", "sim"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "sim", contains = "A=1 EN=1 EN_B=0 (after A=0 EN=1 EN_B=0): Y =" }
+
+# The nfet 0.52 um wide instead of 0.42 um: the circuits match but a property differs.
+[[case]]
+name = "wide_nfet"
+submission = "wide_nfet"
+fails = ["lvs"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "sim"]
+reason = { check = "lvs", contains = "device MN (sky130_fd_pr__nfet_01v8): W is 0.52 in the layout, 0.42 in the reference" }
+
+# The licon of the pfet's A diffusion is gone: the pfet floats on that side. The devices
+# are wired differently, which LVS must say before any pin matching.
+[[case]]
+name = "floating_pfet_diffusion"
+made = "edit"
+edits = [{ op = "remove", layer = [66, 44], box = [1.15, 2.21, 1.33, 2.39] }]
+fails = ["lvs"]
+passes = ["build", "template", "extract"]
+reason = { check = "lvs", contains = "the devices are wired differently" }
+
+# A declared pin on no device: the error cites the `pins` line, not line 1.
+[[case]]
+name = "pin_off_device"
+submission = "pin_off_device"
+fails = ["build"]
+reason = { check = "build", contains = "pin_off_device/tg_1.sym:5: pin `Z` is not on any device" }
+
+# A 1 mm met1 wire far to the right of the cell: outside the frame, so the template fails.
+[[case]]
+name = "shape_outside_frame"
+made = "edit"
+edits = [{ op = "add", layer = [68, 20], box = [10.0, 1.0, 1010.0, 1.5] }]
+fails = ["template"]
+passes = ["build"]
+reason = { check = "template", contains = "met1 shape (10.000, 1.000)-(1010.000, 1.500) um outside the cell frame" }
