@@ -89,19 +89,31 @@ fn items(flat: &FlatCell, frame: &Frame, pins: &[&str]) -> Vec<Item> {
     items
 }
 
-/// Every shape lies within the cell's width (nwell: plus the template's well overhang) and
-/// between the lowest and highest edge of the template's rails, wells and implant bands.
+/// Every shape lies within the cell's width and between the lowest and highest edge of
+/// the template's rails, wells and implant bands. Past the sides, nwell may reach the
+/// template's well overhang, and a rail's metal half a rail width (as kit cells draw it).
 fn inside_frame(flat: &FlatCell, frame: &Frame, width: f64) -> Result<(), String> {
     let half_rail = frame.rail_width / 2;
-    let bands = frame.rails.iter().map(|r| (r.y - half_rail, r.y + half_rail));
-    let bands = bands.chain(frame.nwells.iter().copied()).chain(frame.implants.iter().map(|&(_, y0, y1)| (y0, y1)));
+    let rail_bands: Vec<(i64, i64)> = frame.rails.iter().map(|r| (r.y - half_rail, r.y + half_rail)).collect();
+    let bands = rail_bands.iter().copied().chain(frame.nwells.iter().copied());
+    let bands = bands.chain(frame.implants.iter().map(|&(_, y0, y1)| (y0, y1)));
     let (y_low, y_high) = bands.fold((0, frame.height), |(lo, hi), (y0, y1)| (lo.min(y0), hi.max(y1)));
-    let nwell = Layer::Nwell.drawing();
+    let rail_layers: Vec<GdsLayer> = frame.rails.iter().flat_map(|r| std::iter::once(r.layer.drawing()).chain(r.layer.pin())).collect();
+    let overhang = |layer: &GdsLayer, b: &Box2| {
+        let in_rail_band = rail_bands.iter().any(|&(y0, y1)| b.y0 >= y0 as f64 - TOLERANCE && b.y1 <= y1 as f64 + TOLERANCE);
+        if *layer == Layer::Nwell.drawing() {
+            frame.well_overhang as f64
+        } else if rail_layers.contains(layer) && in_rail_band {
+            half_rail as f64
+        } else {
+            0.0
+        }
+    };
     let outside: Vec<&(GdsLayer, Box2)> = flat
         .boxes
         .iter()
         .filter(|(layer, b)| {
-            let overhang = if *layer == nwell { frame.well_overhang as f64 } else { 0.0 };
+            let overhang = overhang(layer, b);
             b.x0 < -overhang - TOLERANCE
                 || b.x1 > width + overhang + TOLERANCE
                 || b.y0 < y_low as f64 - TOLERANCE
@@ -199,5 +211,21 @@ mod tests {
         assert!(covers(pieces.iter(), &band));
         assert!(!covers(gap.iter(), &band));
         assert!(!covers(thin.iter(), &band));
+    }
+
+    #[test]
+    fn only_wells_and_rails_may_reach_past_the_sides() {
+        let frame = crate::tech::unithd();
+        let rail = (Layer::Met1.drawing(), Box2 { x0: -240.0, y0: -240.0, x1: 1160.0, y1: 240.0 });
+        let well = (Layer::Nwell.drawing(), Box2 { x0: -190.0, y0: 1305.0, x1: 1110.0, y1: 2910.0 });
+        let cell = |extra: Vec<(GdsLayer, Box2)>| FlatCell { boxes: [vec![rail, well], extra].concat(), texts: Vec::new() };
+        assert_eq!(inside_frame(&cell(vec![]), &frame, 920.0), Ok(()));
+        let wire = (Layer::Met1.drawing(), Box2 { x0: 500.0, y0: 1000.0, x1: 1_000_500.0, y1: 1500.0 });
+        let e = inside_frame(&cell(vec![wire]), &frame, 920.0).unwrap_err();
+        assert!(e.starts_with("met1 shape (0.500, 1.000)-(1000.500, 1.500) um outside the cell frame"), "{e}");
+        let li_past_side = (Layer::Li1.drawing(), Box2 { x0: -100.0, y0: -85.0, x1: 500.0, y1: 85.0 });
+        assert!(inside_frame(&cell(vec![li_past_side]), &frame, 920.0).is_err(), "only the rail metal overhangs");
+        let above = (Layer::Poly.drawing(), Box2 { x0: 100.0, y0: 2700.0, x1: 200.0, y1: 3000.0 });
+        assert!(inside_frame(&cell(vec![above]), &frame, 920.0).is_err());
     }
 }

@@ -53,5 +53,5 @@ name = "kit_topology"
 made = "kit"
 kit_cell = "sky130_fd_sc_hd__mux2i_1"
 fails = ["lvs"]
-passes = ["build", "extract"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "the device graphs differ: sky130_fd_pr__nfet_01v8 " }

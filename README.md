@@ -38,7 +38,7 @@ A submission is a completed `<lab>.sym` + `<lab>.route`, or a `.mag`/`.gds` draw
 or KLayout. Checks: build, template, Magic DRC and the kit KLayout deck (between taps and
 in an abutment array; a PNG with the markers on failure), extraction, netgen LVS against
 the lab's CDL, and one ngspice session per cell on the extracted netlist at tt 27 C and
-ss 125 C with every input vector, compared with the lab's Verilog model run in iverilog.
+ss 125 C with every input vector (each checked output level reached from the opposite one, so a held charge cannot pass), compared with the lab's Verilog model run in iverilog.
 `--json` for machines; exit status 0 only when every check passes. About 6 s per
 submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
 

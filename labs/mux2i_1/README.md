@@ -50,10 +50,10 @@ that one produced nothing.
 
 | check | what it means |
 |---|---|
-| build | The submission becomes a GDS whose cell is `gatelabs__mux2i_1`: the symbolic source builds and routes (parse errors give file:line), or Magic reads the .mag, or the .gds reads. |
-| template | The unithd frame: areaid.standardc at (0, 0), 2.72 um high, whole sites wide, both met1 rails, VPWR/VGND on met1, the pins A0, A1, S, Y labelled on li1 and no other li1 labels. |
+| build | The submission becomes a GDS whose cell is `gatelabs__mux2i_1`: the symbolic source builds and routes (parse errors give file:line), or Magic reads the .mag (whatever its file name; subcells from the same folder), or the .gds reads. |
+| template | The unithd frame: areaid.standardc at (0, 0), 2.72 um high, whole sites wide, both met1 rails, VPWR/VGND on met1, the pins A0, A1, S, Y labelled on li1 and no other li1 labels, and no shape outside the frame (past the rails and the well and implant bands). |
 | drc_magic | Magic DRC (`drc(full)`) with the cell between two kit tap cells and in a two-row abutment array; names the rules, counts, first places, and draws a PNG when it fails. |
 | drc_klayout | The same placements through the kit's KLayout deck (FEOL, BEOL, off-grid). |
 | extract | Magic extracts devices, C, and R+C; fails when a pin of the reference netlist is missing. |
-| lvs | netgen against `cells/mux2i_1/mux2i_1.cdl`: every device and net must match, and each pin must land on the right net: swapping A0 and A1 gives the same circuit with two pins renamed and fails here as "failed pin matching". A failure lists the nets, devices and pins that differ. |
-| sim | The R+C netlist in ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V over every legal input vector, 50 ps edges, 5 fF on each output, 2 ns per vector; Y compared with `cells/mux2i_1/mux2i_1.v` under iverilog at full swing (a 0 at most 10 % of VDD, a 1 at least 90 %). Scored as the share of right output levels. |
+| lvs | netgen against `cells/mux2i_1/mux2i_1.cdl`: every device and net must match, and each pin must land on the right net: swapping A0 and A1 gives the same circuit with two pins renamed and fails here as "failed pin matching". A failure says first what differs in the circuit (device counts by model, then the nets of devices wired differently, then a device property: W, L, nf, layout value vs reference), then the pins; it lists everything that differs. |
+| sim | The R+C netlist in ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V over every legal input vector, ordered so that each checked output level is reached from a vector driving that output the other way (a charge held on the load cannot pass), 50 ps edges, 5 fF on each output, 2 ns per vector; Y compared with `cells/mux2i_1/mux2i_1.v` under iverilog at full swing (a 0 at most 10 % of VDD, a 1 at least 90 %). Scored as the share of right output levels. |

@@ -54,13 +54,13 @@ Each check scores 0 to 1 and says why; 1 passes.
 
 | check | what it means |
 |---|---|
-| build | The submission becomes a GDS whose cell is `gatelabs__tg_1`: the symbolic source builds and routes (parse errors give file:line), or Magic reads the .mag, or the .gds reads. Empty files, files over 20 MB (64 kB for .sym/.route) and a wrong cell name fail here. |
-| template | The frame: areaid.standardc with its corner at (0, 0), 2.72 um high, a whole number of sites wide, both met1 rails across the full width, VPWR/VGND labels on met1, every signal pin labelled on li1 over li1 and no other li1 labels. Scored as the share of these items that hold. |
+| build | The submission becomes a GDS whose cell is `gatelabs__tg_1`: the symbolic source builds and routes (parse errors give file:line), or Magic reads the .mag (whatever its file name; subcells from the same folder), or the .gds reads. Empty files, files over 20 MB (64 kB for .sym/.route) and a wrong cell name fail here. |
+| template | The frame: areaid.standardc with its corner at (0, 0), 2.72 um high, a whole number of sites wide, both met1 rails across the full width, VPWR/VGND labels on met1, every signal pin labelled on li1 over li1 and no other li1 labels, and no shape outside the frame (past the rails and the well and implant bands). Scored as the share of these items that hold. |
 | drc_magic | Magic DRC in `drc(full)` style, with the cell between two kit tap cells and in a two-row abutment array (flipped, mirrored, side by side). Lists rule names, counts and where the first violations are; a failing check also writes a PNG of the cell with the violations framed in red. |
 | drc_klayout | The same two placements through the kit's KLayout deck (`sky130A_mr.drc`, FEOL, BEOL and off-grid rules). |
 | extract | Magic extracts the cell: devices only, with capacitance, and with resistance and capacitance. Fails when the extracted cell lacks a pin of the reference netlist. |
-| lvs | netgen compares the extracted devices with the reference netlist `cells/tg_1/tg_1.cdl`; a failure lists the nets, devices and pins that differ. |
-| sim | The extracted netlist with R and C is simulated in ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V over every legal input vector (EN_B = !EN), inputs with 50 ps edges, 5 fF on Y, each vector held 2 ns. Y is compared with the Verilog model `cells/tg_1/tg_1.v` run under iverilog; vectors where the model leaves Y at `z` (EN = 0) are not checked. Scored as the share of output levels that are right. |
+| lvs | netgen compares the extracted devices with the reference netlist `cells/tg_1/tg_1.cdl`. A failure says first what differs in the circuit (device counts by model, then the nets of devices wired differently, then a device property: W, L, nf, layout value vs reference), then the pins; it lists everything that differs. |
+| sim | The extracted netlist with R and C is simulated in ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V over every legal input vector (EN_B = !EN), ordered so that each checked output level is reached from a vector driving that output the other way (a charge held on the load cannot pass), inputs with 50 ps edges, 5 fF on Y, each vector held 2 ns. Y is compared with the Verilog model `cells/tg_1/tg_1.v` run under iverilog; vectors where the model leaves Y at `z` (EN = 0) are not checked. Scored as the share of output levels that are right. |
 
 A check that needs an earlier one (everything needs `build`; `lvs` and `sim` need
 `extract`) scores 0 with "not run" when that one produced nothing.
