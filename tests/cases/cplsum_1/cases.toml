@@ -20,12 +20,14 @@ fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
 
-# The licon joining the TG nfet's CIN side (n, x 2.20) to net CIN is gone.
+# The licon joining the TG nfet's CIN side (n, x 2.20) to net CIN is gone. With H=1 and
+# CIN=0 only the TG pfet is left to pull PN down: PN keeps its charge. The simulation
+# passed this while each such vector followed one with the same PN (issue 17, item 1).
 [[case]]
 name = "no_contact"
 made = "edit"
 edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
-fails = ["lvs"]
+fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
 
 # The unfinished skeleton handed to students: devices, contacts, rails and pin labels,

@@ -34,7 +34,7 @@ reason = { check = "drc_klayout", contains = "m1.2" }
 name = "no_contact"
 made = "edit"
 edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
-fails = ["lvs"]
+fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
 
 # The unfinished skeleton handed to students: devices, contacts, rails and pin labels,

@@ -88,7 +88,7 @@ reason = { check = "drc_klayout", contains = "m1.1" }
 name = "no_contact"
 made = "edit"
 edits = [{ op = "remove", layer = [66, 44], box = [0.20, 0.34, 0.36, 0.50] }]
-fails = ["lvs"]
+fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
 
 # The unfinished skeleton handed to students: builds, but A and Y are no pins yet.

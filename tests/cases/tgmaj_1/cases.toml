@@ -24,7 +24,7 @@ reason = { check = "drc_klayout", contains = "m1.2" }
 name = "no_contact"
 made = "edit"
 edits = [{ op = "remove", layer = [66, 44], box = [0.68, 0.34, 0.84, 0.50] }]
-fails = ["lvs"]
+fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
 
 # The unfinished skeleton handed to students: devices, contacts, rails and pin labels,

@@ -36,7 +36,7 @@ reason = { check = "drc_klayout", contains = "m1.2" }
 name = "no_contact"
 made = "edit"
 edits = [{ op = "remove", layer = [66, 44], box = [1.64, 0.34, 1.80, 0.50] }]
-fails = ["lvs"]
+fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
 
 # The unfinished skeleton handed to students: devices, contacts, rails and pin labels,
