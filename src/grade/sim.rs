@@ -94,12 +94,12 @@ pub fn sequence(lab: &Lab, expected: &[ExpectedVector]) -> Result<Vec<usize>> {
                     .max_by_key(|&(n, p)| (n, std::cmp::Reverse(p)))
                     .map(|(_, p)| p);
                 let Some(preset) = preset else {
+                    let name = &lab.outputs[output].name;
+                    let want = level(first, output).unwrap_or('x');
+                    let opposite = if want == '1' { '0' } else { '1' };
                     bail!(
-                        "the model never drives {} to {} but does at {}: the simulation cannot show that {} is driven there",
-                        lab.outputs[output].name,
-                        if level(first, output) == Some('1') { '0' } else { '1' },
-                        expected[first].describe(lab),
-                        lab.outputs[output].name
+                        "the model never drives {name} to {opposite}, so {name} = {want} at {} cannot be told from a held charge",
+                        expected[first].describe(lab)
                     );
                 };
                 steps.push(preset);
