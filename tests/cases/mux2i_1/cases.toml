@@ -34,7 +34,7 @@ reason = { check = "drc_klayout", contains = "m1.2" }
 name = "no_contact"
 made = "edit"
 edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
-fails = ["lvs"]
+fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
 
 # The unfinished skeleton handed to students: devices, contacts, rails and pin labels,
@@ -45,3 +45,13 @@ submission = "../../../labs/mux2i_1"
 fails = ["lvs", "sim"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
+
+# The kit's mux2i_1 renamed: a correct mux of another topology (no TGs). LVS must say
+# the device graphs differ (device counts by model) before any pin matching.
+[[case]]
+name = "kit_topology"
+made = "kit"
+kit_cell = "sky130_fd_sc_hd__mux2i_1"
+fails = ["lvs"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "the device graphs differ: sky130_fd_pr__nfet_01v8 " }
