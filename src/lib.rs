@@ -8,10 +8,12 @@
 //! - [`write`]: GDS, Magic .mag and LEF writers.
 //! - [`tool`]: running external tools (magic, netgen, klayout, ngspice) under a time limit.
 //! - [`signoff`]: DRC, extraction, LVS and XOR runners that parse tool output.
+//! - [`models`]: the SKY130 SPICE models every simulation loads (one function).
 //! - [`charz`]: ngspice characterization and Liberty writing.
 //! - [`grade`]: the lab grader.
 //! - [`views`]: a cell's timing views (Liberty per corner, Verilog checks) and datasheet.
 pub mod charz;
+pub mod models;
 pub mod tech;
 pub mod tool;
 pub mod route;

@@ -117,26 +117,6 @@ pub struct Sim {
     pub measures: Vec<Measure>,
 }
 
-/// The combined-model files for a corner: the FET parameters of the process plus the
-/// nominal resistor/capacitor parameters and the global and FET model files. This loads in a
-/// fraction of the time of the full `.lib` corner wrapper with identical FET results.
-pub fn model_includes(corner: &Corner) -> Vec<std::path::PathBuf> {
-    let dir = crate::tool::sky130a().join("libs.tech/combined/continuous");
-    [
-        format!("parameters_fet_{}.spice", corner.process.name()),
-        "parameters_res_nom.spice".into(),
-        "parameters_cap_nom.spice".into(),
-        "models_global.spice".into(),
-        "models_fet.spice".into(),
-    ]
-    .iter()
-    .map(|f| dir.join(f))
-    .collect()
-}
-
-/// ngspice settings the kit asks for (its `spinit`): HSPICE/analog compatibility, no model checks.
-pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
-
 fn source(pin: &str) -> String {
     format!("vin_{pin}").to_lowercase()
 }
@@ -224,10 +204,7 @@ pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> 
         spec.name,
         corner.name()
     )?;
-    writeln!(d, ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1")?;
-    for file in model_includes(corner) {
-        writeln!(d, ".include \"{}\"", file.display())?;
-    }
+    d.push_str(&crate::models::spice_models(corner));
     writeln!(d, "{}", cell.text)?;
     writeln!(d, "{ACCURACY_OPTIONS}")?;
     writeln!(d, ".temp {}", corner.temperature_c)?;

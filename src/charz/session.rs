@@ -1,5 +1,4 @@
 //! Running one ngspice batch session under a time limit and timing it.
-use super::deck::SPICEINIT;
 use super::measure::rusage_seconds;
 use crate::tool;
 use anyhow::{bail, Context, Result};
@@ -38,7 +37,7 @@ pub fn run(
     simulations: usize,
 ) -> Result<(String, SessionTiming)> {
     std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
-    std::fs::write(dir.join(".spiceinit"), SPICEINIT)?;
+    crate::models::write_spiceinit(dir)?;
     std::fs::write(dir.join("deck.sp"), deck)?;
     let run = tool::run("ngspice", &["-b", "deck.sp"], dir, limit)?;
     std::fs::write(dir.join("ngspice.log"), run.text())?;

@@ -1,12 +1,11 @@
 //! Simulation of an extracted netlist (with parasitics) over every legal input vector:
 //! one ngspice session per cell, with one circuit file per corner (tt 27 C 1.80 V and
-//! ss 125 C 1.60 V), each including the kit's fast model files once. The inputs step
+//! ss 125 C 1.60 V), each loading the project's model set once ([`crate::models`]). The inputs step
 //! through the vectors from ideal sources with a finite slew, each output carries a small
 //! load, and each checked output is sampled at the end of every vector's hold time.
 use super::expect::ExpectedVector;
 use super::lab::Lab;
 use crate::charz::corner::{Corner, Process};
-use crate::charz::deck::{model_includes, SPICEINIT};
 use crate::tool;
 use anyhow::{bail, Context, Result};
 use serde::Serialize;
@@ -98,7 +97,7 @@ pub fn simulate(
         writeln!(session, "destroy all")?;
     }
     session.push_str(".endc\n.end\n");
-    std::fs::write(dir.join(".spiceinit"), SPICEINIT)?;
+    crate::models::write_spiceinit(dir)?;
     std::fs::write(dir.join("session.sp"), session)?;
     let run = tool::run("ngspice", &["-b", "session.sp"], dir, limit)?;
     std::fs::write(dir.join("ngspice.log"), run.text())?;
@@ -151,10 +150,7 @@ fn circuit(netlist: &Path, instance: &[String], lab: &Lab, expected: &[ExpectedV
     let vdd = corner.supply_volts;
     let mut c = String::new();
     writeln!(c, "* {} at {}", lab.cell, corner.name())?;
-    writeln!(c, ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1")?;
-    for file in model_includes(corner) {
-        writeln!(c, ".include \"{}\"", file.display())?;
-    }
+    c.push_str(&crate::models::spice_models(corner));
     writeln!(c, ".include \"{}\"", netlist.display())?;
     writeln!(c, ".temp {}", corner.temperature_c)?;
     writeln!(c, "vsupply vpwr 0 {vdd}")?;

@@ -9,7 +9,7 @@
 use super::cell::PreparedCell;
 use super::round_sig;
 use crate::charz::corner::Corner;
-use crate::charz::deck::{model_includes, DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW};
+use crate::charz::deck::{DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW};
 use crate::charz::function::InputState;
 use crate::charz::netlist::Subckt;
 use crate::charz::session;
@@ -185,10 +185,7 @@ fn run(cell: &PreparedCell, corner: &Corner, path: PassPath, dir: &Path) -> Resu
         path.output,
         corner.name()
     )?;
-    writeln!(d, ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1")?;
-    for f in model_includes(corner) {
-        writeln!(d, ".include \"{}\"", f.display())?;
-    }
+    d.push_str(&crate::models::spice_models(corner));
     writeln!(d, "{}", sub.text)?;
     writeln!(
         d,
