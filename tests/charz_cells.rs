@@ -6,6 +6,7 @@ mod support;
 
 use gatelabs::charz::arcs::TimingSense;
 use gatelabs::charz::corner::Corner;
+use gatelabs::charz::function::InputState;
 use gatelabs::charz::runner::{all_jobs, characterize_all, totals, write_libraries};
 use gatelabs::charz::table::TableSize;
 use gatelabs::charz::verilog::{check_model, write_model};
@@ -54,13 +55,24 @@ fn cell(name: &str) -> &'static CellCharacterization {
 }
 
 #[test]
-fn timing_senses_follow_the_functions() {
+fn measured_timing_senses_per_state_and_overall() {
     let nand = cell("nand2_1");
-    assert_eq!(nand.arcs.len(), 2);
+    // A default arc and one side state (the other input high) per input.
+    assert_eq!(nand.arcs.len(), 4);
     assert!(nand
         .arcs
         .iter()
         .all(|a| a.sense == TimingSense::NegativeUnate));
+    let state = |c: &CellCharacterization, input: &str, side: &[(&str, bool)]| {
+        let side: InputState = side.iter().map(|(p, v)| (p.to_string(), *v)).collect();
+        c.state_arcs(input, "Y").find(|a| a.when.as_ref() == Some(&side)).unwrap().sense
+    };
+    let mux = cell("mux2i_1");
+    // Y = !(S ? A1 : A0): S rising selects A1, so Y follows S when A0=1, A1=0.
+    assert_eq!(state(mux, "S", &[("A0", true), ("A1", false)]), TimingSense::PositiveUnate);
+    assert_eq!(state(mux, "S", &[("A0", false), ("A1", true)]), TimingSense::NegativeUnate);
+    assert_eq!(mux.state_arcs("S", "Y").count(), 2);
+    assert_eq!(mux.state_arcs("A0", "Y").count(), 2);
     let mux = cell("mux2i_1");
     assert_eq!(
         mux.arc("A0", "Y").unwrap().sense,
@@ -165,7 +177,7 @@ fn written_verilog_models_match_the_functions_and_a_wrong_one_is_reported() {
 }
 
 #[test]
-fn a_failed_measurement_is_an_error_naming_cell_arc_and_index() {
+fn a_circuit_that_moves_against_its_function_is_an_error_naming_cell_arc_and_index() {
     let f = fixture();
     let mut liar = support::inv_1();
     liar.outputs[0].function = "A".into();
@@ -180,7 +192,7 @@ fn a_failed_measurement_is_an_error_naming_cell_arc_and_index() {
         "tt_027C_1v80",
         "arc A->Y",
         "index (slew 0, load 0)",
-        "delay",
+        "disagrees with the function",
     ] {
         assert!(error.contains(part), "{part:?} missing from {error}");
     }

@@ -191,3 +191,22 @@ fn cell_specs_read_from_json_with_default_supplies() {
     assert_eq!(spec.supplies, SupplyPins::default());
     assert_eq!(spec.outputs[0].function, "(A&!S)|(B&S)");
 }
+
+#[test]
+fn load_limit_is_the_first_crossing_over_every_slew_row() {
+    let grid = TableGrid {
+        slews_ns: vec![0.1, 1.0],
+        loads_pf: vec![0.0, 1.0, 2.0],
+    };
+    let mut t = Table::filled(&grid, 0.0);
+    t.values = vec![vec![0.2, 1.0, 1.8], vec![0.5, 1.5, 2.5]];
+    // Row 1 reaches 1.5 exactly at load 1.0; row 0 only at 1.625.
+    assert!((t.load_limit(1.5) - 1.0).abs() < 1e-12);
+    assert!((t.load_limit(1.0) - 0.5).abs() < 1e-12);
+    // Never reached: the largest load; already exceeded at the first load: the first load.
+    assert_eq!(t.load_limit(3.0), 2.0);
+    assert_eq!(t.load_limit(0.3), 0.0);
+    for (i, &slew) in grid.slews_ns.iter().enumerate() {
+        assert!(t.interpolate(slew, t.load_limit(1.2)) <= 1.2 + 1e-12, "row {i}");
+    }
+}

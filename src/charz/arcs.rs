@@ -47,6 +47,20 @@ pub enum TimingSense {
 }
 
 impl TimingSense {
+    /// The sense of an arc whose states each say whether the output follows the input.
+    pub fn combine(follows: impl IntoIterator<Item = bool>) -> TimingSense {
+        let (mut any_follow, mut any_invert) = (false, false);
+        for f in follows {
+            any_follow |= f;
+            any_invert |= !f;
+        }
+        match (any_follow, any_invert) {
+            (true, false) => TimingSense::PositiveUnate,
+            (false, true) => TimingSense::NegativeUnate,
+            _ => TimingSense::NonUnate,
+        }
+    }
+
     pub fn liberty_name(self) -> &'static str {
         match self {
             TimingSense::PositiveUnate => "positive_unate",
@@ -92,17 +106,9 @@ pub struct ArcPlan {
 }
 
 impl ArcPlan {
+    /// The sense the function predicts; the characterizer measures it (see `procedures`).
     pub fn sense(&self) -> TimingSense {
-        let follows = self
-            .sensitizations
-            .iter()
-            .filter(|s| s.follows_input)
-            .count();
-        match follows {
-            0 => TimingSense::NegativeUnate,
-            n if n == self.sensitizations.len() => TimingSense::PositiveUnate,
-            _ => TimingSense::NonUnate,
-        }
+        TimingSense::combine(self.sensitizations.iter().map(|s| s.follows_input))
     }
 }
 

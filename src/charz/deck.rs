@@ -55,6 +55,8 @@ pub enum Quantity {
     InputCharge { input: String },
     /// DC current delivered by the VPWR source, amperes (operating point only).
     SupplyCurrent,
+    /// Voltage of an output at a time, volts (transient only).
+    Level { output: String, at_ns: f64 },
 }
 
 /// A named measurement of one simulation.
@@ -191,6 +193,11 @@ fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
             source(input)
         ),
         Quantity::SupplyCurrent => format!("let {vector} = i(vpwr_source)"),
+        Quantity::Level { output, at_ns } => format!(
+            "meas tran {vector} find v({}) at={:e}",
+            output_node(output),
+            at_ns * 1e-9
+        ),
     }
 }
 

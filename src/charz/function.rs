@@ -81,6 +81,15 @@ pub fn state_condition(state: &InputState) -> String {
         .join("&")
 }
 
+/// The same condition as an SDF `COND` expression (Verilog operators), e.g. `A == 1'b1 && B == 1'b0`.
+pub fn sdf_condition(state: &InputState) -> String {
+    state
+        .iter()
+        .map(|(pin, v)| format!("{pin} == 1'b{}", u8::from(*v)))
+        .collect::<Vec<_>>()
+        .join(" && ")
+}
+
 /// Every assignment of `pins`, in binary counting order (first pin is the most significant).
 pub fn all_states(pins: &[String]) -> Vec<InputState> {
     (0..1u32 << pins.len())

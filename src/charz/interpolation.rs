@@ -66,7 +66,7 @@ pub fn check_point(
         .iter()
         .find(|a| a.input == input && a.output == output)
         .with_context(|| format!("{} has no arc {input}->{output}", spec.name))?;
-    let sims = ArcTiming::point_sims(&job, arc, slew_ns, load_pf, None, Some(kind.output_edge()));
+    let sims = ArcTiming::point_sims(&job, arc, slew_ns, load_pf, None, Some(kind.output_edge()), None);
     let dir = options.work_dir.join(format!(
         "{}__{}__check_{input}_{output}_{}",
         spec.name,

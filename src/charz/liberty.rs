@@ -7,7 +7,7 @@
 use super::arcs::Edge;
 use super::corner::Corner;
 use super::deck::{DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW};
-use super::function::{state_condition, Expr};
+use super::function::{sdf_condition, state_condition, Expr};
 use super::table::{Table, SLEW_RANGE_NS};
 use super::CellCharacterization;
 use anyhow::{bail, Result};
@@ -115,7 +115,7 @@ pub fn library_text_with(
     writeln!(
         t,
         "    default_max_transition : {};",
-        number(SLEW_RANGE_NS.1)
+        number(MAX_TRANSITION_NS)
     )?;
     let pct = |f: f64| number(f * 100.0);
     for edge in ["rise", "fall"] {
@@ -212,6 +212,28 @@ pub fn library_text_with(
     Ok(t)
 }
 
+/// The largest slew we promise: on input pins (the table's slew range) and on output pins.
+pub const MAX_TRANSITION_NS: f64 = SLEW_RANGE_NS.1;
+
+/// The largest load on `output` at which no arc's output transition exceeds
+/// [`MAX_TRANSITION_NS`] for any input slew up to it; the largest table load for an output
+/// without arcs (a pass gate, whose transition depends on its driver).
+pub fn max_capacitance_pf(c: &CellCharacterization, output: &str) -> f64 {
+    let largest = *c.grid.loads_pf.last().expect("grid has loads");
+    c.arcs
+        .iter()
+        .filter(|a| a.output == output)
+        .flat_map(|a| [&a.rise_transition, &a.fall_transition])
+        .map(|t| t.load_limit(MAX_TRANSITION_NS))
+        .fold(largest, f64::min)
+}
+
+/// `v` rounded down to the digits [`number`] prints, so a printed limit never exceeds the true one.
+fn floor_significant(v: f64) -> f64 {
+    let scale = 10f64.powi(SIGNIFICANT_DIGITS - 1 - v.abs().log10().floor() as i32);
+    (v * scale).floor() / scale
+}
+
 fn delay_template(n1: usize, n2: usize) -> String {
     format!("delay_template_{n1}x{n2}")
 }
@@ -285,7 +307,7 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         writeln!(
             t,
             "            max_transition : {};\n{related}\n        }}",
-            number(SLEW_RANGE_NS.1)
+            number(MAX_TRANSITION_NS)
         )?;
     }
     let (n1, n2) = (c.grid.slews_ns.len(), c.grid.loads_pf.len());
@@ -322,14 +344,16 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         }
         writeln!(
             t,
-            "            max_capacitance : {};",
-            number(*c.grid.loads_pf.last().expect("grid has loads"))
+            "            max_capacitance : {};\n            max_transition : {};",
+            number(floor_significant(max_capacitance_pf(c, &out.name))),
+            number(MAX_TRANSITION_NS)
         )?;
         writeln!(
             t,
             "            power_down_function : \"(!{} + {})\";\n{related}",
             s.power, s.ground
         )?;
+        // Per input: the default arc (worst over side states), then one arc per side state.
         for arc in c.arcs.iter().filter(|a| a.output == out.name) {
             writeln!(
                 t,
@@ -337,12 +361,19 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
                 arc.input
             )?;
             writeln!(t, "                timing_sense : \"{}\";\n                timing_type : \"combinational\";", arc.sense.liberty_name())?;
+            if let Some(side) = &arc.when {
+                writeln!(t, "                when : \"{}\";", state_condition(side))?;
+                writeln!(t, "                sdf_cond : \"{}\";", sdf_condition(side))?;
+            }
             let template = delay_template(n1, n2);
             write_table(t, "cell_rise", &template, &arc.cell_rise)?;
             write_table(t, "cell_fall", &template, &arc.cell_fall)?;
             write_table(t, "rise_transition", &template, &arc.rise_transition)?;
             write_table(t, "fall_transition", &template, &arc.fall_transition)?;
             writeln!(t, "            }}")?;
+            if arc.when.is_some() {
+                continue;
+            }
             writeln!(
                 t,
                 "            internal_power () {{\n                related_pin : \"{}\";",

@@ -76,12 +76,25 @@ impl Group {
     }
 }
 
-/// Table `table` (`cell_rise`, ...) of the timing arc `related_pin` -> `pin` of `cell`.
+/// Table `table` (`cell_rise`, ...) of the default timing arc `related_pin` -> `pin` of
+/// `cell` (the first one without a `when`).
 pub fn timing_table(
     library: &Group,
     cell: &str,
     pin: &str,
     related_pin: &str,
+    table: &str,
+) -> Result<Table> {
+    state_timing_table(library, cell, pin, related_pin, None, table)
+}
+
+/// [`timing_table`] of the arc whose `when` is `when` (None: the default arc).
+pub fn state_timing_table(
+    library: &Group,
+    cell: &str,
+    pin: &str,
+    related_pin: &str,
+    when: Option<&str>,
     table: &str,
 ) -> Result<Table> {
     let cell_group = library
@@ -94,8 +107,8 @@ pub fn timing_table(
         .with_context(|| format!("no pin {pin} in {cell}"))?;
     let timing = pin_group
         .children("timing")
-        .find(|t| t.attribute("related_pin") == Some(related_pin))
-        .with_context(|| format!("no timing {related_pin}->{pin} in {cell}"))?;
+        .find(|t| t.attribute("related_pin") == Some(related_pin) && t.attribute("when") == when)
+        .with_context(|| format!("no timing {related_pin}->{pin} when {when:?} in {cell}"))?;
     let group = timing
         .children(table)
         .next()

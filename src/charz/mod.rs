@@ -164,12 +164,16 @@ impl<'a> Job<'a> {
     }
 }
 
-/// One arc's tables. Delays and transitions in ns, energies in pJ.
+/// One arc's tables, in one side state or (the default arc) worst over all of them.
+/// Delays and transitions in ns, energies in pJ.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct TimingArc {
     pub output: String,
     pub input: String,
+    /// Measured: how the output moved with the input, in this state or over all states.
     pub sense: TimingSense,
+    /// The side-input state (every input but `input`), None for the default arc.
+    pub when: Option<InputState>,
     pub cell_rise: Table,
     pub cell_fall: Table,
     pub rise_transition: Table,
@@ -214,11 +218,18 @@ pub struct CellCharacterization {
 }
 
 impl CellCharacterization {
-    /// The arc from `input` to `output`, if the function has one.
+    /// The default (worst over all side states) arc from `input` to `output`, if the function has one.
     pub fn arc(&self, input: &str, output: &str) -> Option<&TimingArc> {
         self.arcs
             .iter()
-            .find(|a| a.input == input && a.output == output)
+            .find(|a| a.input == input && a.output == output && a.when.is_none())
+    }
+
+    /// The arcs from `input` to `output` that hold in one side state each.
+    pub fn state_arcs<'a>(&'a self, input: &'a str, output: &'a str) -> impl Iterator<Item = &'a TimingArc> + 'a {
+        self.arcs
+            .iter()
+            .filter(move |a| a.input == input && a.output == output && a.when.is_some())
     }
 
     /// Average leakage over all input states, nW.

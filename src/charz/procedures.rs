@@ -1,7 +1,7 @@
 //! The characterization procedures, each a small unit that plans its simulations and
 //! records their results (CharLib style). [`registered`] lists them; a session runs the
 //! simulations of all of them in one ngspice process.
-use super::arcs::{ArcPlan, Edge, Sensitization};
+use super::arcs::{ArcPlan, Edge, Sensitization, TimingSense};
 use super::deck::{
     Analysis, Drive, Measure, Quantity, Sim, SimLabel, RAMP_START_NS, SLEW_HIGH, SLEW_LOW,
 };
@@ -9,7 +9,7 @@ use super::function::{all_states, InputState};
 use super::measure::SimOutcome;
 use super::table::Table;
 use super::{CellCharacterization, InputCapacitance, Job, LeakageState, TimingArc};
-use anyhow::{anyhow, Result};
+use anyhow::{anyhow, bail, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 
@@ -130,12 +130,65 @@ impl TableKind {
 
 const ARC_TIMING: &str = "arc_timing";
 
-/// Delay, output transition and internal energy of every arc over the slew/load grid,
-/// worst case over all sensitizing side states and input edges.
+/// The tables of one arc (or of one of its side states) while they are filled.
+struct ArcTables {
+    cell_rise: Table,
+    cell_fall: Table,
+    rise_transition: Table,
+    fall_transition: Table,
+    rise_energy: Table,
+    fall_energy: Table,
+}
+
+impl ArcTables {
+    fn new(job: &Job) -> ArcTables {
+        let t = || Table::filled(&job.grid, f64::NEG_INFINITY);
+        ArcTables {
+            cell_rise: t(),
+            cell_fall: t(),
+            rise_transition: t(),
+            fall_transition: t(),
+            rise_energy: t(),
+            fall_energy: t(),
+        }
+    }
+
+    /// Keep the larger of each table entry and one simulation's values.
+    fn update(&mut self, (i, j): (usize, usize), edge: Edge, delay: f64, transition: f64, energy: f64) {
+        let (d, t, e) = match edge {
+            Edge::Rise => (&mut self.cell_rise, &mut self.rise_transition, &mut self.rise_energy),
+            Edge::Fall => (&mut self.cell_fall, &mut self.fall_transition, &mut self.fall_energy),
+        };
+        for (table, v) in [(d, delay), (t, transition), (e, energy)] {
+            table.values[i][j] = table.values[i][j].max(v);
+        }
+    }
+
+    fn into_arc(self, arc: &ArcPlan, sense: TimingSense, when: Option<InputState>) -> TimingArc {
+        TimingArc {
+            output: arc.output.clone(),
+            input: arc.input.clone(),
+            sense,
+            when,
+            cell_rise: self.cell_rise,
+            cell_fall: self.cell_fall,
+            rise_transition: self.rise_transition,
+            fall_transition: self.fall_transition,
+            rise_energy: self.rise_energy,
+            fall_energy: self.fall_energy,
+        }
+    }
+}
+
+/// Delay, output transition and internal energy of every arc over the slew/load grid: one
+/// set of tables per sensitizing side state, and the worst case over all of them (the
+/// default arc). The timing sense of each state is measured: the output's level before
+/// and after each input edge says which way it moved.
 pub struct ArcTiming;
 
 impl ArcTiming {
-    /// The simulations of one arc at one slew/load point, restricted to those producing `output_edge`.
+    /// The simulations of one arc at one slew/load point, restricted to those producing
+    /// `output_edge` and, when given, to side state `side`.
     pub fn point_sims(
         job: &Job,
         arc: &ArcPlan,
@@ -143,9 +196,14 @@ impl ArcTiming {
         load_pf: f64,
         point: Option<(usize, usize)>,
         output_edge: Option<Edge>,
+        side: Option<&InputState>,
     ) -> Vec<Sim> {
         let mut sims = Vec::new();
-        for sens in &arc.sensitizations {
+        for sens in arc
+            .sensitizations
+            .iter()
+            .filter(|s| side.is_none_or(|x| &s.side == x))
+        {
             for input_edge in Edge::both() {
                 let out_edge = sens.output_edge(input_edge);
                 if output_edge.is_some_and(|e| e != out_edge) {
@@ -182,14 +240,22 @@ impl ArcTiming {
                         quantity: Quantity::SupplyCharge,
                     },
                 ];
-                sims.push(edge_sim(
-                    job,
-                    label,
-                    slew_ns,
-                    &arc.output,
-                    load_pf,
-                    measures,
-                ));
+                let mut sim = edge_sim(job, label, slew_ns, &arc.output, load_pf, measures);
+                let Analysis::Transient { stop_ns } = sim.analysis else {
+                    unreachable!("edge simulations are transients")
+                };
+                // ngspice cannot `find` at the very last time point: read just before it.
+                let end_ns = 0.995 * stop_ns;
+                for (name, at_ns) in [("level_before", RAMP_START_NS), ("level_after", end_ns)] {
+                    sim.measures.push(Measure {
+                        name,
+                        quantity: Quantity::Level {
+                            output: arc.output.clone(),
+                            at_ns,
+                        },
+                    });
+                }
+                sims.push(sim);
             }
         }
         sims
@@ -213,6 +279,17 @@ impl ArcTiming {
         })
     }
 
+    /// The way the output moved in a simulation (None: it did not cross half the supply).
+    fn observed_edge(job: &Job, outcome: &SimOutcome) -> Result<Option<Edge>> {
+        let half = job.corner.supply_volts / 2.0;
+        let (before, after) = (outcome.value("level_before")?, outcome.value("level_after")?);
+        Ok(match (before < half, after < half) {
+            (true, false) => Some(Edge::Rise),
+            (false, true) => Some(Edge::Fall),
+            _ => None,
+        })
+    }
+
     /// Internal energy in pJ: supply energy minus the half C V^2 the Liberty switching power accounts for.
     fn internal_energy_pj(job: &Job, outcome: &SimOutcome) -> Result<f64> {
         let vdd = job.corner.supply_volts;
@@ -220,6 +297,13 @@ impl ArcTiming {
         let load = outcome.sim.loads_pf.values().sum::<f64>();
         Ok(supplied - 0.5 * load * vdd * vdd)
     }
+}
+
+/// The side state of an arc simulation: its initial state without the arc's own input.
+fn side_state(outcome: &SimOutcome, input: &str) -> InputState {
+    let mut side = outcome.sim.label.state.clone();
+    side.remove(input);
+    side
 }
 
 impl Procedure for ArcTiming {
@@ -232,7 +316,7 @@ impl Procedure for ArcTiming {
         for arc in &job.arcs {
             for (i, &slew) in job.grid.slews_ns.iter().enumerate() {
                 for (j, &load) in job.grid.loads_pf.iter().enumerate() {
-                    sims.extend(Self::point_sims(job, arc, slew, load, Some((i, j)), None));
+                    sims.extend(Self::point_sims(job, arc, slew, load, Some((i, j)), None, None));
                 }
             }
         }
@@ -246,58 +330,59 @@ impl Procedure for ArcTiming {
         into: &mut CellCharacterization,
     ) -> Result<()> {
         for arc in &job.arcs {
-            let table = || Table::filled(&job.grid, f64::NEG_INFINITY);
-            let mut tables: BTreeMap<&str, Table> = BTreeMap::new();
-            for name in [
-                "cell_rise",
-                "cell_fall",
-                "rise_transition",
-                "fall_transition",
-                "rise_energy",
-                "fall_energy",
-            ] {
-                tables.insert(name, table());
-            }
-            for o in outcomes.iter().filter(|o| {
-                o.sim.label.output.as_ref() == Some(&arc.output)
-                    && o.sim.label.input.as_ref() == Some(&arc.input)
-            }) {
-                let (i, j) = o
-                    .sim
-                    .label
-                    .point
-                    .expect("arc timing simulations carry their point");
-                let edge = o
-                    .sim
-                    .label
-                    .output_edge
-                    .expect("arc timing simulations carry their output edge")
-                    .name();
-                let updates = [
-                    (format!("cell_{edge}"), o.value("delay")? * 1e9),
-                    (format!("{edge}_transition"), o.value("transition")? * 1e9),
-                    (format!("{edge}_energy"), Self::internal_energy_pj(job, o)?),
-                ];
-                for (name, v) in updates {
-                    let cell = &mut tables
-                        .get_mut(name.as_str())
-                        .expect("table names match")
-                        .values[i][j];
-                    *cell = cell.max(v);
+            let mine: Vec<&SimOutcome> = outcomes
+                .iter()
+                .filter(|o| {
+                    o.sim.label.output.as_ref() == Some(&arc.output)
+                        && o.sim.label.input.as_ref() == Some(&arc.input)
+                })
+                .collect();
+            // Measured sense first: a circuit that does not do what the function says fails here.
+            for o in &mine {
+                let expected = o.sim.label.output_edge.expect("arc timing simulations carry their output edge");
+                let seen = Self::observed_edge(job, o)?;
+                if seen != Some(expected) {
+                    bail!(
+                        "{}: the output {} where the function says it should {} ({}): the circuit disagrees with the function",
+                        o.sim.label,
+                        seen.map_or("did not switch".to_string(), |e| format!("moved {}", e.name())),
+                        expected.name(),
+                        arc.output
+                    );
                 }
             }
-            let mut take = |name: &str| tables.remove(name).expect("table names match");
-            into.arcs.push(TimingArc {
-                output: arc.output.clone(),
-                input: arc.input.clone(),
-                sense: arc.sense(),
-                cell_rise: take("cell_rise"),
-                cell_fall: take("cell_fall"),
-                rise_transition: take("rise_transition"),
-                fall_transition: take("fall_transition"),
-                rise_energy: take("rise_energy"),
-                fall_energy: take("fall_energy"),
-            });
+            let mut all = ArcTables::new(job);
+            let mut by_state: Vec<(InputState, ArcTables, Vec<bool>)> = arc
+                .sensitizations
+                .iter()
+                .map(|s| (s.side.clone(), ArcTables::new(job), Vec::new()))
+                .collect();
+            for o in &mine {
+                let label = &o.sim.label;
+                let point = label.point.expect("arc timing simulations carry their point");
+                let edge = label.output_edge.expect("arc timing simulations carry their output edge");
+                let values = (o.value("delay")? * 1e9, o.value("transition")? * 1e9, Self::internal_energy_pj(job, o)?);
+                let side = side_state(o, &arc.input);
+                let (_, tables, follows) = by_state
+                    .iter_mut()
+                    .find(|(s, _, _)| *s == side)
+                    .expect("every simulation is of a sensitizing state");
+                follows.push(Some(edge) == label.input_edge);
+                for t in [&mut all, tables] {
+                    t.update(point, edge, values.0, values.1, values.2);
+                }
+            }
+            let senses: Vec<TimingSense> = by_state
+                .iter()
+                .map(|(_, _, f)| TimingSense::combine(f.iter().copied()))
+                .collect();
+            let overall = TimingSense::combine(
+                by_state.iter().flat_map(|(_, _, f)| f.iter().copied()),
+            );
+            into.arcs.push(all.into_arc(arc, overall, None));
+            for ((side, tables, _), sense) in by_state.into_iter().zip(senses) {
+                into.arcs.push(tables.into_arc(arc, sense, Some(side)));
+            }
         }
         Ok(())
     }

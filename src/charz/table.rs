@@ -87,6 +87,26 @@ impl Table {
     }
 }
 
+impl Table {
+    /// The largest load, within the load index, at which the interpolated table stays at or
+    /// below `limit` for every input slew in the slew index. Interpolation is linear between
+    /// index points, so checking each slew row's first crossing is enough.
+    pub fn load_limit(&self, limit: f64) -> f64 {
+        let loads = &self.index_2;
+        let mut best = *loads.last().expect("tables have loads");
+        for row in &self.values {
+            if row[0] > limit {
+                return loads[0];
+            }
+            if let Some(k) = (0..row.len() - 1).find(|&k| row[k + 1] > limit) {
+                let at = loads[k] + (limit - row[k]) / (row[k + 1] - row[k]) * (loads[k + 1] - loads[k]);
+                best = best.min(at);
+            }
+        }
+        best
+    }
+}
+
 /// The index segment holding `x` and the fraction of the way along it.
 fn segment(index: &[f64], x: f64) -> (usize, f64) {
     let last = index.len() - 2;
