@@ -63,6 +63,7 @@ fn all_corners_7x7_benchmark() {
                     &library,
                     &arc.input,
                     &arc.output,
+                    arc.when.as_ref(),
                     kind,
                     slew,
                     load,

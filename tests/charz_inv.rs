@@ -160,7 +160,7 @@ fn interpolation_check_passes_on_a_7x7_library_and_catches_a_halved_table() {
         TableKind::FallTransition,
     ] {
         let check = check_point(
-            &cell, &corner, &library, "A", "Y", kind, slew, load, &options,
+            &cell, &corner, &library, "A", "Y", None, kind, slew, load, &options,
         )
         .unwrap();
         println!("ours: {check:?} error {:.3}", check.relative_error());
@@ -181,6 +181,7 @@ fn interpolation_check_passes_on_a_7x7_library_and_catches_a_halved_table() {
         &damaged_lib,
         "A",
         "Y",
+        None,
         TableKind::CellFall,
         slew,
         load,

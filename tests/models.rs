@@ -24,7 +24,8 @@ fn tmp(name: &str) -> PathBuf {
 
 /// Drain currents (A) of single devices at |Vgs| = |Vds| = VDD, and the kit inv_1's delays and
 /// transitions (s) at 0.1 ns input slew and 10 fF load, as `name value` pairs.
-fn probe_deck(models: &str, corner: &Corner) -> String {
+/// `device_args` go on every single-device line (e.g. `nrd=0 nrs=0`).
+fn probe_deck(models: &str, corner: &Corner, device_args: &str) -> String {
     let vdd = corner.supply_volts;
     let kit_cells = tool::sky130a().join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
     let ramp = 0.1e-9 / 0.6;
@@ -41,7 +42,7 @@ fn probe_deck(models: &str, corner: &Corner) -> String {
     ];
     for (name, device, w) in devices {
         let (d_, s_) = if device.starts_with('n') { ("vpwr", "0") } else { ("0", "vpwr") };
-        d += &format!("x{name} {d_} {d_} {s_} {s_} sky130_fd_pr__{device} w={w} l=0.15\n");
+        d += &format!("x{name} {d_} {d_} {s_} {s_} sky130_fd_pr__{device} w={w} l=0.15 {device_args}\n");
     }
     d += ".control\ntran 1p 4n\n";
     let half = vdd / 2.0;
@@ -64,9 +65,13 @@ fn probe_deck(models: &str, corner: &Corner) -> String {
 
 /// Run the probe with `models`; the values by name and ngspice's wall time.
 fn probe(models: &str, corner: &Corner, dir: &str) -> (BTreeMap<String, f64>, f64) {
+    probe_with(models, corner, "", dir)
+}
+
+fn probe_with(models: &str, corner: &Corner, device_args: &str, dir: &str) -> (BTreeMap<String, f64>, f64) {
     let dir = tmp(dir);
     let (stdout, timing) =
-        session::run(&probe_deck(models, corner), &dir, Duration::from_secs(120), 1).unwrap();
+        session::run(&probe_deck(models, corner, device_args), &dir, Duration::from_secs(120), 1).unwrap();
     let values: BTreeMap<String, f64> = stdout
         .lines()
         .filter_map(|l| {
@@ -110,25 +115,37 @@ fn median(mut v: Vec<f64>) -> f64 {
     v[v.len() / 2]
 }
 
-/// The measurements of docs/models.md.
+fn corners() -> [Corner; 3] {
+    [Corner::typical(), Corner::new(Process::Ss, -40.0), Corner::new(Process::Ff, 125.0)]
+}
+
+/// The device and kit-inverter table of docs/models.md.
 #[test]
 #[ignore]
-fn measure_the_two_model_sets() {
-    let corners = [Corner::typical(), Corner::new(Process::Ss, -40.0), Corner::new(Process::Ff, 125.0)];
-    println!("| Corner | Quantity | continuous | micro-binned | micro-binned / continuous |");
-    println!("|---|---|---|---|---|");
-    for corner in &corners {
+fn measure_devices_and_the_kit_inverter_in_both_sets() {
+    println!("| Corner | Quantity | continuous | continuous, nrd=nrs=0 | micro-binned | micro-binned / continuous |");
+    println!("|---|---|---|---|---|---|");
+    for corner in &corners() {
         let tag = corner.name();
         let (c, _) = probe(&model_lines(ModelSet::Continuous, corner), corner, &format!("models_m/{tag}/c"));
+        let (c0, _) = probe_with(&model_lines(ModelSet::Continuous, corner), corner, "nrd=0 nrs=0", &format!("models_m/{tag}/c0"));
         let (m, _) = probe(&model_lines(ModelSet::MicroBinned, corner), corner, &format!("models_m/{tag}/m"));
         let (kit, kit_s) = probe(&kit_library_line(ModelSet::MicroBinned, corner.process), corner, &format!("models_m/{tag}/kit"));
         let same = largest_relative_difference(&m, &kit);
         assert!(same < 1e-6, "{tag}: micro-binned lines differ from libs.tech/ngspice by {same}");
         println!("<!-- {tag}: micro-binned lines equal the libs.tech/ngspice wrapper ({kit_s:.1} s load) within {same:.1e} -->");
         for (k, v) in &c {
-            println!("| {tag} | {k} | {v:.4e} | {:.4e} | {:.3} |", m[k], m[k] / v);
+            let no_rds = if k.starts_with("i_") { format!("{:.4e}", c0[k]) } else { "-".into() };
+            println!("| {tag} | {k} | {v:.4e} | {no_rds} | {:.4e} | {:.3} |", m[k], m[k] / v);
         }
     }
+}
+
+/// The cell table of docs/models.md: every arc simulation of our cells' characterization.
+#[test]
+#[ignore]
+fn measure_our_cells_in_both_sets() {
+    let corners = corners();
     // Every arc simulation of our cells' characterization (7x7 grid, every state).
     let build = tmp("models_m/build");
     let cells = prepare_cells(&covered_cells(), &build, false).unwrap();

@@ -5,7 +5,8 @@
 //! and OpenSTA times a small netlist of our cells. Only cells with a committed `.lef` are covered.
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::interpolation::{check_point, segment_midpoint};
-use gatelabs::charz::liberty_reader::{timing_table, Group};
+use gatelabs::charz::function::{sdf_condition, state_condition, InputState};
+use gatelabs::charz::liberty_reader::{state_timing_table, Group};
 use gatelabs::charz::procedures::TableKind;
 use gatelabs::charz::runner::{all_jobs, characterize_all, write_libraries};
 use gatelabs::charz::table::TableSize;
@@ -22,6 +23,8 @@ use std::sync::OnceLock;
 use std::time::{Duration, Instant};
 #[path = "views_support.rs"]
 mod views_support;
+#[path = "liberty_support.rs"]
+mod liberty_support;
 use views_support::{covered_cells, root};
 
 
@@ -114,6 +117,7 @@ fn committed_tt_and_ss_libraries_equal_regenerated_ones() {
         let committed = std::fs::read_to_string(lib_dir().join(&name))
             .unwrap_or_else(|_| panic!("lib/{name} is not committed: run make temps"));
         let fresh = std::fs::read_to_string(f.out.join(&name)).unwrap();
+        liberty_support::read_back(&f.out.join(&name));
         let (ch, cc) = split_library(&committed);
         let (fh, fc) = split_library(&fresh);
         assert_eq!(
@@ -163,7 +167,7 @@ fn serde_json_from(text: &str) -> Vec<passgate::PassGateReport> {
     passgate::read_reports(&dir, &corner).unwrap()
 }
 
-/// Check `cell_rise` of `input`->`output` at the midpoint of index segment (3, 3) of the table.
+/// Check `cell_rise` of `input`->`output` at tt at the midpoint of index segment (3, 3) of the table.
 fn check(
     spec: &CellSpec,
     library: &Path,
@@ -171,13 +175,28 @@ fn check(
     output: &str,
     work: &Path,
 ) -> gatelabs::charz::interpolation::InterpolationCheck {
-    let corner = Corner::typical();
+    check_at(spec, &Corner::typical(), library, input, output, None, work)
+}
+
+/// [`check`] at `corner`, of the arc that holds in side state `when` (None: the default arc).
+fn check_at(
+    spec: &CellSpec,
+    corner: &Corner,
+    library: &Path,
+    input: &str,
+    output: &str,
+    when: Option<&InputState>,
+    work: &Path,
+) -> gatelabs::charz::interpolation::InterpolationCheck {
+    let corner = *corner;
     let text = std::fs::read_to_string(library).unwrap();
-    let table = timing_table(
+    let condition = when.map(state_condition);
+    let table = state_timing_table(
         &Group::parse(&text).unwrap(),
         &spec.name,
         output,
         input,
+        condition.as_deref(),
         "cell_rise",
     )
     .unwrap();
@@ -193,6 +212,7 @@ fn check(
         library,
         input,
         output,
+        when,
         TableKind::CellRise,
         slew,
         load,
@@ -214,8 +234,18 @@ fn first_arc(library: &Path, cell: &str) -> Option<(String, String)> {
 
 /// A copy of `library` with the values of the first `cell_rise` table of `cell` halved.
 fn halve_first_delay(library: &Path, cell: &str, out: &Path) -> PathBuf {
+    halve_delay(library, cell, None, out)
+}
+
+/// A copy of `library` with the `cell_rise` values of `cell`'s arc in side state `when`
+/// halved (None: the first arc, a default one).
+fn halve_delay(library: &Path, cell: &str, when: Option<&InputState>, out: &Path) -> PathBuf {
     let text = std::fs::read_to_string(library).unwrap();
-    let start = text.find(&format!("cell (\"{cell}\")")).unwrap();
+    let mut start = text.find(&format!("cell (\"{cell}\")")).unwrap();
+    if let Some(side) = when {
+        // sdf_cond appears only in timing groups, so it finds the arc and not a leakage state.
+        start += text[start..].find(&format!("sdf_cond : \"{}\"", sdf_condition(side))).unwrap();
+    }
     let table = start + text[start..].find("cell_rise (").unwrap();
     let values = table + text[table..].find("values (").unwrap() + "values (".len();
     let end = values + text[values..].find(");").unwrap();
@@ -501,4 +531,237 @@ fn opensta_times_a_netlist_of_our_cells() {
             }
         }
     }
+}
+
+/// The first arc of `cell` in `library` that holds in one side state: (input, output, state).
+fn first_state_arc(library: &Path, cell: &str) -> Option<(String, String, InputState)> {
+    let lib = liberty_support::read_back(library);
+    let c = lib.cell.iter().find(|c| c.name == cell)?;
+    c.pin.iter().find_map(|p| {
+        let t = p.timing.iter().find(|t| t.when.is_some())?;
+        let cond = t.sdf_cond.as_ref()?.to_string();
+        // sdf_cond is `A == 1'b1 && B == 1'b0`: read the state back from it.
+        let state: InputState = cond
+            .split("&&")
+            .map(|term| {
+                let (pin, v) = term.split_once("==").unwrap();
+                (pin.trim().to_string(), v.trim() == "1'b1")
+            })
+            .collect();
+        Some((t.related_pin.to_string(), p.name.clone(), state))
+    })
+}
+
+/// ss at -40 C was never re-simulated by CI before the state-dependent arcs: one state arc per
+/// cell there, against the same state alone, and a copy with that state's delay halved fails.
+#[test]
+fn one_state_dependent_arc_per_cell_resimulated_at_ss_n40c_and_a_halved_one_fails() {
+    let f = fixture();
+    let corner = Corner::new(gatelabs::charz::corner::Process::Ss, -40.0);
+    let library = lib_dir().join(corner.library_file_name());
+    let mut checked = 0;
+    for cell in &f.cells {
+        let spec = cell.spec();
+        let Some((input, output, state)) = first_state_arc(&library, &spec.name) else {
+            assert!(!cell.view.logic.is_plain(), "{} has plain logic but no state arc in {}", spec.name, library.display());
+            continue;
+        };
+        let work = f.build.join("check_ss_n40");
+        let c = check_at(&spec, &corner, &library, &input, &output, Some(&state), &work);
+        println!(
+            "{} {input}->{output} when {} at {}: table {:.5} ns, simulated {:.5} ns, error {:.2} %",
+            spec.name,
+            state_condition(&state),
+            corner.name(),
+            c.interpolated,
+            c.simulated,
+            100.0 * c.relative_error()
+        );
+        assert!(c.passes(), "{c:?}");
+        let damaged = halve_delay(&library, &spec.name, Some(&state), &f.build.join("damaged_ss_n40").join(library.file_name().unwrap()));
+        let d = check_at(&spec, &corner, &damaged, &input, &output, Some(&state), &f.build.join("check_ss_n40_damaged"));
+        println!("  halved copy: error {:.1} %", 100.0 * d.relative_error());
+        assert!(!d.passes(), "a halved state delay passed: {d:?}");
+        checked += 1;
+    }
+    assert!(checked > 0, "no cell has a state-dependent arc");
+}
+
+/// Every committed library read by liberty-db: the kit's units, thresholds and delay model;
+/// each cell the kit's pg_pins; each pin the attributes the kit's mux2i_1 pins carry; no
+/// transition within the limits above max_transition.
+#[test]
+fn every_library_reads_back_in_liberty_db_with_the_kits_structure() {
+    let kit_path = tool::sky130a().join("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    let kit = liberty_support::Lib::parse_lib(&std::fs::read_to_string(&kit_path).unwrap(), None).unwrap();
+    let kit_cell = kit.cell.iter().find(|c| c.name == "sky130_fd_sc_hd__mux2i_1").unwrap();
+    let pg = |c: &liberty_db::Cell<liberty_db::DefaultCtx>| {
+        let mut v: Vec<String> = c.pg_pin.iter().map(|p| format!("{} {:?} {}", p.name, p.pg_type, p.voltage_name)).collect();
+        v.sort();
+        v
+    };
+    let present = |p: &liberty_db::Pin<liberty_db::DefaultCtx>| {
+        [
+            ("capacitance", p.capacitance.is_some()),
+            ("max_transition", p.max_transition.is_some()),
+            ("max_capacitance", p.max_capacitance.is_some()),
+            ("function", p.function.is_some()),
+            ("related_power_pin", !p.related_power_pin.is_empty()),
+            ("related_ground_pin", !p.related_ground_pin.is_empty()),
+        ]
+        .iter()
+        .filter(|x| x.1)
+        .map(|x| x.0)
+        .collect::<Vec<_>>()
+    };
+    let kit_input = present(kit_cell.pin.iter().find(|p| p.name == "A0").unwrap());
+    let kit_output = present(kit_cell.pin.iter().find(|p| p.name == "Y").unwrap());
+    for corner in Corner::all() {
+        let path = lib_dir().join(corner.library_file_name());
+        let ours = liberty_support::read_back(&path);
+        let name = corner.library_file_name();
+        let units = |l: &liberty_support::Lib| {
+            format!(
+                "{:?} {:?} {:?} {:?} {:?} {:?} {:?}",
+                l.time_unit, l.voltage_unit, l.current_unit, l.capacitive_load_unit, l.pulling_resistance_unit, l.leakage_power_unit, l.delay_model
+            )
+        };
+        assert_eq!(units(&ours), units(&kit), "{name}: units");
+        let thresholds = |l: &liberty_support::Lib| {
+            [
+                l.input_threshold_pct_rise, l.input_threshold_pct_fall, l.output_threshold_pct_rise, l.output_threshold_pct_fall,
+                l.slew_lower_threshold_pct_rise, l.slew_lower_threshold_pct_fall, l.slew_upper_threshold_pct_rise, l.slew_upper_threshold_pct_fall,
+            ]
+        };
+        assert_eq!(thresholds(&ours), thresholds(&kit), "{name}: thresholds");
+        let mut state_arcs = 0;
+        for cell in ours.cell.iter() {
+            assert_eq!(pg(cell), pg(kit_cell), "{name} {}: pg_pins", cell.name);
+            for pin in cell.pin.iter() {
+                let input = pin.timing.is_empty() && pin.max_capacitance.is_none();
+                let have = present(pin);
+                let want = if input { &kit_input } else { &kit_output };
+                for a in want {
+                    // A pass-gate output has no function of its own (three_state instead).
+                    if *a == "function" && pin.three_state.is_some() {
+                        continue;
+                    }
+                    assert!(have.contains(a), "{name} {}/{}: no {a} (the kit's pin has it)", cell.name, pin.name);
+                }
+                state_arcs += pin.timing.iter().filter(|t| t.when.is_some() && t.sdf_cond.is_some()).count();
+            }
+        }
+        let violations = liberty_support::transition_violations(&ours);
+        assert!(violations.is_empty(), "{name}:\n{}", violations.join("\n"));
+        println!("{name}: read by liberty-db, kit units/thresholds/pg_pins, {state_arcs} state arcs, no transition above max_transition within the limits");
+    }
+}
+
+/// The transition check sees a library whose max_capacitance was raised to the largest load.
+#[test]
+fn a_max_capacitance_raised_to_the_largest_load_fails_the_transition_check() {
+    let corner = Corner::new(gatelabs::charz::corner::Process::Ss, 125.0);
+    let path = lib_dir().join(corner.library_file_name());
+    let text = std::fs::read_to_string(&path).unwrap();
+    let lib = liberty_support::read_back(&path);
+    let mut damaged = text.clone();
+    for cell in lib.cell.iter() {
+        for pin in cell.pin.iter().filter(|p| !p.timing.is_empty()) {
+            let largest = pin.timing.iter().filter_map(|t| t.rise_transition.as_ref()).flat_map(|t| t.index_2.clone()).fold(0.0, f64::max);
+            let line = format!("max_capacitance : {};", gatelabs::charz::liberty::number(pin.max_capacitance.unwrap()));
+            assert!(damaged.contains(&line), "{line} not in {}", path.display());
+            damaged = damaged.replacen(&line, &format!("max_capacitance : {largest};"), 1);
+        }
+    }
+    let out = tmp("views_libs/damaged_max_cap.lib");
+    std::fs::create_dir_all(out.parent().unwrap()).unwrap();
+    std::fs::write(&out, damaged).unwrap();
+    let violations = liberty_support::transition_violations(&liberty_support::read_back(&out));
+    println!("{} violations, first: {:?}", violations.len(), violations.first());
+    assert!(!violations.is_empty(), "raising max_capacitance to the largest load was not seen");
+}
+
+/// OpenSTA reads the state arcs and picks them: with the side inputs held by
+/// set_case_analysis, each arc's delay is that state's table, not the default arc's.
+#[test]
+fn opensta_picks_the_state_arc_under_case_analysis() {
+    let library = lib_dir().join(Corner::typical().library_file_name());
+    let lib = liberty_support::read_back(&library);
+    let (slew, load) = (0.1, 0.01);
+    let dir = tmp("views_libs/sta_states");
+    std::fs::create_dir_all(&dir).unwrap();
+    let mut checked = 0;
+    for cell_dir in covered_cells() {
+        let short = cell_dir.file_name().unwrap().to_string_lossy().into_owned();
+        let name = format!("gatelabs__{short}");
+        let cell = lib.cell.iter().find(|c| c.name == name).unwrap();
+        let pins: Vec<String> = cell.pin.iter().map(|p| p.name.clone()).collect();
+        let inputs: Vec<&String> = pins.iter().filter(|p| cell.pin.iter().any(|x| &x.name == *p && x.timing.is_empty() && x.max_capacitance.is_none())).collect();
+        let outputs: Vec<&String> = pins.iter().filter(|p| !inputs.contains(p)).collect();
+        let v = format!(
+            "module top ({});\n input {};\n output {};\n {name} u ({});\nendmodule\n",
+            pins.join(", "),
+            inputs.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", "),
+            outputs.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", "),
+            pins.iter().map(|p| format!(".{p}({p})")).collect::<Vec<_>>().join(", ")
+        );
+        std::fs::write(dir.join(format!("{short}.v")), v).unwrap();
+        let mut script = format!(
+            "read_liberty {}\nread_verilog {short}.v\nlink_design top\nset_input_transition {slew} [all_inputs]\nset_load {load} [all_outputs]\n",
+            library.display()
+        );
+        let mut expected = Vec::new();
+        for pin in cell.pin.iter() {
+            for t in pin.timing.iter() {
+                let related = t.related_pin.to_string();
+                let side: Vec<(String, bool)> = match &t.sdf_cond {
+                    Some(c) => c
+                        .to_string()
+                        .split("&&")
+                        .map(|term| {
+                            let (p, v) = term.split_once("==").unwrap();
+                            (p.trim().to_string(), v.trim() == "1'b1")
+                        })
+                        .collect(),
+                    None => Vec::new(),
+                };
+                for (edge, table) in [("rise", &t.cell_rise), ("fall", &t.cell_fall)] {
+                    let want = table.as_ref().unwrap().lookup(&slew, &load).unwrap();
+                    let tag = format!("{related}->{} {edge} when {:?}", pin.name, t.when.as_ref().map(|w| w.to_string()));
+                    script += &format!("puts \"== {tag}\"\n");
+                    for (p, v) in &side {
+                        script += &format!("set_case_analysis {} [get_ports {p}]\n", u8::from(*v));
+                    }
+                    script += &format!("report_checks -unconstrained -from [get_ports {related}] -{edge}_to [get_ports {}] -digits 5\n", pin.name);
+                    for (p, _) in &side {
+                        script += &format!("unset_case_analysis [get_ports {p}]\n");
+                    }
+                    expected.push((tag, want, t.when.is_none()));
+                }
+            }
+        }
+        let text = run_tool("sta", &script, &dir);
+        assert!(warnings(&text).is_empty(), "sta warnings:\n{text}");
+        for (tag, want, default) in &expected {
+            let section = text.split("== ").find(|s| s.starts_with(tag.as_str())).unwrap();
+            let arrival: f64 = section
+                .lines()
+                .find(|l| l.contains("data arrival time"))
+                .unwrap_or_else(|| panic!("no path for {tag}:\n{section}"))
+                .split_whitespace()
+                .next()
+                .unwrap()
+                .parse()
+                .unwrap();
+            println!("{name} {tag}: sta {arrival:.5} ns, table {want:.5} ns");
+            if *default {
+                // Without case analysis STA takes the worst arc, which is the default arc.
+                assert!((arrival - want).abs() < 2e-5, "{name} {tag}: sta {arrival}, default table {want}");
+            } else {
+                assert!((arrival - want).abs() < 2e-5, "{name} {tag}: sta {arrival}, state table {want}");
+                checked += 1;
+            }
+        }
+    }
+    assert!(checked > 0, "no state arc was timed");
 }

@@ -1,7 +1,8 @@
 //! Checking a library against fresh simulation: re-simulate one arc at a slew/load point
 //! between index values and compare with bilinear interpolation of the library's table.
 use super::corner::Corner;
-use super::liberty_reader::{timing_table, Group};
+use super::function::{state_condition, InputState};
+use super::liberty_reader::{state_timing_table, Group};
 use super::procedures::{ArcTiming, TableKind};
 use super::{CellSpec, CharOptions, Job};
 use anyhow::{Context, Result};
@@ -38,7 +39,8 @@ pub fn segment_midpoint(index: &[f64], k: usize) -> f64 {
 }
 
 /// Compare table `kind` of arc `input`->`output` of `spec` in the Liberty file `library`
-/// with a re-simulation at (`slew_ns`, `load_pf`) at `corner`.
+/// with a re-simulation at (`slew_ns`, `load_pf`) at `corner`: the default arc against the
+/// worst of every side state, or with `when`, that side state's arc against that state alone.
 #[allow(clippy::too_many_arguments)]
 pub fn check_point(
     spec: &CellSpec,
@@ -46,6 +48,7 @@ pub fn check_point(
     library: &Path,
     input: &str,
     output: &str,
+    when: Option<&InputState>,
     kind: TableKind,
     slew_ns: f64,
     load_pf: f64,
@@ -53,11 +56,13 @@ pub fn check_point(
 ) -> Result<InterpolationCheck> {
     let text = std::fs::read_to_string(library)
         .with_context(|| format!("reading {}", library.display()))?;
-    let table = timing_table(
+    let condition = when.map(state_condition);
+    let table = state_timing_table(
         &Group::parse(&text)?,
         &spec.name,
         output,
         input,
+        condition.as_deref(),
         kind.liberty_name(),
     )?;
     let job = Job::new(spec, *corner, options.table_size)?;
@@ -66,12 +71,13 @@ pub fn check_point(
         .iter()
         .find(|a| a.input == input && a.output == output)
         .with_context(|| format!("{} has no arc {input}->{output}", spec.name))?;
-    let sims = ArcTiming::point_sims(&job, arc, slew_ns, load_pf, None, Some(kind.output_edge()), None);
+    let sims = ArcTiming::point_sims(&job, arc, slew_ns, load_pf, None, Some(kind.output_edge()), when);
     let dir = options.work_dir.join(format!(
-        "{}__{}__check_{input}_{output}_{}",
+        "{}__{}__check_{input}_{output}_{}{}",
         spec.name,
         corner.name(),
-        kind.liberty_name()
+        kind.liberty_name(),
+        condition.map_or(String::new(), |c| format!("_when_{}", c.replace('&', "_").replace('!', "n")))
     ));
     let (outcomes, _) = job.simulate(&sims, &dir, options.ngspice_limit)?;
     Ok(InterpolationCheck {

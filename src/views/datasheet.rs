@@ -5,7 +5,8 @@ use super::cell::{CellView, PreparedCell};
 use super::datasheet_corners;
 use super::passgate::{self, PassGateReport};
 use crate::charz::corner::Corner;
-use crate::charz::liberty_reader::{timing_table, Group};
+use crate::charz::function::{all_states, state_condition, Expr};
+use crate::charz::liberty_reader::{state_timing_table, timing_table, Group};
 use crate::charz::table::Table;
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
@@ -418,6 +419,7 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
             "\nEnergy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); \
              a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver."
         )?;
+        write_state_arcs(&mut t, view, &libs, &corners, &kit, peer.as_ref(), slew, load)?;
     } else {
         let reports: Vec<Vec<PassGateReport>> = corners
             .iter()
@@ -468,6 +470,136 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
         }
     }
     Ok(t)
+}
+
+/// Timing groups of `output` of `cell` related to `input`: (when, timing_sense) in file order.
+fn timing_senses(lib: &Group, cell: &str, output: &str, input: &str) -> Vec<(Option<String>, String)> {
+    lib.named("cell", cell)
+        .next()
+        .and_then(|c| c.named("pin", output).next())
+        .map(|p| {
+            p.children("timing")
+                .filter(|g| g.attribute("related_pin") == Some(input))
+                .map(|g| {
+                    (
+                        g.attribute("when").map(str::to_string),
+                        g.attribute("timing_sense").unwrap_or("-").to_string(),
+                    )
+                })
+                .collect()
+        })
+        .unwrap_or_default()
+}
+
+/// Why an arc's direction changes with the side state, from the function: for each
+/// sensitizing side state, where a rising `input` takes `output`.
+fn why_directions(view: &CellView, output: &str, input: &str) -> Result<String> {
+    let logic = view
+        .logic
+        .outputs
+        .iter()
+        .find(|l| l.name == output)
+        .with_context(|| format!("no function for {output}"))?;
+    let f = Expr::parse(&logic.function)?;
+    let side: Vec<String> = view.logic.inputs.iter().filter(|p| *p != input).cloned().collect();
+    let mut parts = Vec::new();
+    for state in all_states(&side) {
+        let at = |v: bool| -> Result<bool> {
+            let mut s = state.clone();
+            s.insert(input.to_string(), v);
+            f.eval(&s)
+        };
+        let (low, high) = (at(false)?, at(true)?);
+        if low != high {
+            parts.push(format!(
+                "with `{}` a rising {input} takes {output} from {} to {}",
+                state_condition(&state),
+                u8::from(low),
+                u8::from(high)
+            ));
+        }
+    }
+    Ok(format!("by the function `{output} = {}`, {}", logic.function, parts.join(", and ")))
+}
+
+/// The state-dependent arcs at the datasheet point, and for each non-unate arc which way the
+/// output moves in each side state (measured), beside the senses the kit's peer lists.
+#[allow(clippy::too_many_arguments)]
+fn write_state_arcs(
+    t: &mut String,
+    view: &CellView,
+    libs: &[Group],
+    corners: &[Corner],
+    kit: &[Option<KitLibrary>],
+    peer: Option<&KitPeer>,
+    slew: f64,
+    load: f64,
+) -> Result<()> {
+    writeln!(
+        t,
+        "\n**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, \
+         and the library keeps them as the default arcs). Timing sense measured: the output's level before and after \
+         each input edge in each side state. Same point; rise / fall in ns.\n"
+    )?;
+    writeln!(t, "| Arc | When | Sense | Corner | Delay | Transition |")?;
+    writeln!(t, "|---|---|---|---|---|---|")?;
+    let mut notes = Vec::new();
+    for o in &view.outputs {
+        for i in &view.inputs {
+            let senses = timing_senses(&libs[0], &view.name, o, i);
+            for (when, sense) in senses.iter().filter_map(|(w, s)| Some((w.as_ref()?, s))) {
+                for (k, corner) in corners.iter().enumerate() {
+                    let table = |kind: &str| -> Result<f64> {
+                        Ok(state_timing_table(&libs[k], &view.name, o, i, Some(when), kind)?.interpolate(slew, load))
+                    };
+                    writeln!(
+                        t,
+                        "| {i}->{o} | `{when}` | {sense} | {} | {} | {} |",
+                        corner.name(),
+                        pair((table("cell_rise")?, table("cell_fall")?)),
+                        pair((table("rise_transition")?, table("fall_transition")?))
+                    )?;
+                }
+            }
+            let default = senses.iter().find(|(w, _)| w.is_none());
+            if default.is_some_and(|d| d.1 == "non_unate") {
+                let states: Vec<String> = senses
+                    .iter()
+                    .filter_map(|(w, s)| Some(format!("{s} when `{}`", w.as_ref()?)))
+                    .collect();
+                let mut note = format!(
+                    "**{i}->{o} is non_unate** in this cell. Simulation of each side state gives {}: {}. \
+                     Which way {o} moves on an {i} edge depends on the side inputs, so no single sense is true for the \
+                     arc as a whole; a timing engine gets the sense from the `when` arcs.",
+                    states.join(", "),
+                    why_directions(view, o, i)?
+                );
+                let kit_senses = peer.and_then(|p| {
+                    let (_, _, cell, ko, ki) = p.arcs.iter().find(|a| a.0 == o.as_str() && a.1 == i.as_str())?;
+                    let (_, groups) = kit[0].as_ref()?;
+                    let (_, g) = groups.iter().find(|g| g.0 == *cell)?;
+                    Some((cell, ki, ko, timing_senses(g, cell, ko, ki)))
+                });
+                if let Some((cell, ki, ko, ks)) = kit_senses {
+                    let listed: Vec<String> = ks
+                        .iter()
+                        .map(|(w, s)| w.as_ref().map_or(s.clone(), |w| format!("{s} when `{w}`")))
+                        .collect();
+                    note += &format!(
+                        " The kit's `{cell}` (a different circuit) lists {ki}->{ko} as {} timing groups: {}; they carry \
+                         no `when`, so a timing engine cannot tell which state each holds in.",
+                        ks.len(),
+                        listed.join(", ")
+                    );
+                }
+                notes.push(note);
+            }
+        }
+    }
+    for n in notes {
+        writeln!(t, "\n{n}")?;
+    }
+    Ok(())
 }
 
 /// The `datasheet` command: build each cell (for its picture) and write its datasheet.

@@ -32,3 +32,20 @@ Kit: `sky130_fd_sc_hd__xor2_1` (S = H xor CIN) from its Liberty at tt_025C_1v80 
 | H->S | ss_125C_1v60 | 0.338 / 0.401 | 0.258 / 0.126 | 0.0216 / -0.0002 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| CIN->S | `!H` | positive_unate | tt_027C_1v80 | 0.235 / 0.269 | 0.184 / 0.082 |
+| CIN->S | `!H` | positive_unate | ss_125C_1v60 | 0.340 / 0.389 | 0.258 / 0.126 |
+| CIN->S | `H` | negative_unate | tt_027C_1v80 | 0.214 / 0.144 | 0.183 / 0.069 |
+| CIN->S | `H` | negative_unate | ss_125C_1v60 | 0.290 / 0.206 | 0.256 / 0.101 |
+| H->S | `!CIN` | positive_unate | tt_027C_1v80 | 0.215 / 0.276 | 0.183 / 0.082 |
+| H->S | `!CIN` | positive_unate | ss_125C_1v60 | 0.301 / 0.401 | 0.256 / 0.126 |
+| H->S | `CIN` | negative_unate | tt_027C_1v80 | 0.231 / 0.177 | 0.184 / 0.065 |
+| H->S | `CIN` | negative_unate | ss_125C_1v60 | 0.338 / 0.243 | 0.258 / 0.101 |
+
+**CIN->S is non_unate** in this cell. Simulation of each side state gives positive_unate when `!H`, negative_unate when `H`: by the function `S = (!CIN&H)|(CIN&!H)`, with `!H` a rising CIN takes S from 0 to 1, and with `H` a rising CIN takes S from 1 to 0. Which way S moves on an CIN edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists B->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+
+**H->S is non_unate** in this cell. Simulation of each side state gives positive_unate when `!CIN`, negative_unate when `CIN`: by the function `S = (!CIN&H)|(CIN&!H)`, with `!CIN` a rising H takes S from 0 to 1, and with `CIN` a rising H takes S from 1 to 0. Which way S moves on an H edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists A->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.

@@ -33,3 +33,22 @@ Kit: `sky130_fd_sc_hd__mux2i_1` (same function) from its Liberty at tt_025C_1v80
 | S->Y | ss_125C_1v60 | 0.392 / 0.245 | 0.248 / 0.097 | 0.0297 / -0.0067 | 0.410 / 0.247 | 0.394 / 0.213 | 0.0199 / -0.0075 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A0->Y | `!A1&!S` | negative_unate | tt_027C_1v80 | 0.212 / 0.137 | 0.178 / 0.067 |
+| A0->Y | `!A1&!S` | negative_unate | ss_125C_1v60 | 0.286 / 0.195 | 0.248 / 0.098 |
+| A0->Y | `A1&!S` | negative_unate | tt_027C_1v80 | 0.212 / 0.137 | 0.178 / 0.067 |
+| A0->Y | `A1&!S` | negative_unate | ss_125C_1v60 | 0.286 / 0.195 | 0.248 / 0.098 |
+| A1->Y | `!A0&S` | negative_unate | tt_027C_1v80 | 0.209 / 0.141 | 0.178 / 0.066 |
+| A1->Y | `!A0&S` | negative_unate | ss_125C_1v60 | 0.281 / 0.200 | 0.248 / 0.097 |
+| A1->Y | `A0&S` | negative_unate | tt_027C_1v80 | 0.209 / 0.141 | 0.178 / 0.066 |
+| A1->Y | `A0&S` | negative_unate | ss_125C_1v60 | 0.281 / 0.200 | 0.248 / 0.097 |
+| S->Y | `!A0&A1` | negative_unate | tt_027C_1v80 | 0.286 / 0.167 | 0.177 / 0.062 |
+| S->Y | `!A0&A1` | negative_unate | ss_125C_1v60 | 0.392 / 0.244 | 0.248 / 0.097 |
+| S->Y | `A0&!A1` | positive_unate | tt_027C_1v80 | 0.202 / 0.179 | 0.177 / 0.061 |
+| S->Y | `A0&!A1` | positive_unate | ss_125C_1v60 | 0.286 / 0.245 | 0.247 / 0.095 |
+
+**S->Y is non_unate** in this cell. Simulation of each side state gives negative_unate when `!A0&A1`, positive_unate when `A0&!A1`: by the function `Y = (!A0&!S)|(!A1&S)`, with `!A0&A1` a rising S takes Y from 1 to 0, and with `A0&!A1` a rising S takes Y from 0 to 1. Which way Y moves on an S edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__mux2i_1` (a different circuit) lists S->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.

@@ -35,3 +35,22 @@ Kit: `sky130_fd_sc_hd__maj3_1` (carry = majority(A, B, CIN); H has no kit counte
 | H->COUT | ss_125C_1v60 | 0.172 / 0.126 | 0.235 / 0.106 | -0.0139 / -0.0105 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A->COUT | `!CIN&!H` | positive_unate | tt_027C_1v80 | 0.091 / 0.083 | 0.230 / 0.098 |
+| A->COUT | `!CIN&!H` | positive_unate | ss_125C_1v60 | 0.127 / 0.110 | 0.287 / 0.122 |
+| A->COUT | `CIN&!H` | positive_unate | tt_027C_1v80 | 0.091 / 0.083 | 0.230 / 0.098 |
+| A->COUT | `CIN&!H` | positive_unate | ss_125C_1v60 | 0.127 / 0.110 | 0.287 / 0.122 |
+| CIN->COUT | `!A&H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.230 / 0.099 |
+| CIN->COUT | `!A&H` | positive_unate | ss_125C_1v60 | 0.126 / 0.109 | 0.286 / 0.123 |
+| CIN->COUT | `A&H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.230 / 0.099 |
+| CIN->COUT | `A&H` | positive_unate | ss_125C_1v60 | 0.126 / 0.109 | 0.286 / 0.123 |
+| H->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.129 / 0.095 | 0.170 / 0.074 |
+| H->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.172 / 0.126 | 0.235 / 0.105 |
+| H->COUT | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.129 / 0.094 | 0.170 / 0.074 |
+| H->COUT | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.172 / 0.125 | 0.235 / 0.106 |
+
+**H->COUT is non_unate** in this cell. Simulation of each side state gives positive_unate when `!A&CIN`, negative_unate when `A&!CIN`: by the function `COUT = (CIN&H)|(A&!H)`, with `!A&CIN` a rising H takes COUT from 0 to 1, and with `A&!CIN` a rising H takes COUT from 1 to 0. Which way COUT moves on an H edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.

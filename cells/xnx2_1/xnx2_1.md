@@ -36,3 +36,32 @@ Kit: `sky130_fd_sc_hd__xor2_1`, `sky130_fd_sc_hd__xnor2_1` (X against xor2_1, XN
 | B->XN | ss_125C_1v60 | 0.663 / 0.412 | 0.337 / 0.438 | 0.0573 / 0.0399 | 0.402 / 0.215 | 0.416 / 0.176 | 0.0163 / 0.0039 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A->X | `!B` | positive_unate | tt_027C_1v80 | 0.363 / 0.273 | 0.238 / 0.242 |
+| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.603 / 0.468 | 0.344 / 0.525 |
+| A->X | `B` | negative_unate | tt_027C_1v80 | 0.454 / 0.173 | 0.238 / 0.243 |
+| A->X | `B` | negative_unate | ss_125C_1v60 | 0.728 / 0.335 | 0.343 / 0.541 |
+| B->X | `!A` | positive_unate | tt_027C_1v80 | 0.340 / 0.248 | 0.238 / 0.185 |
+| B->X | `!A` | positive_unate | ss_125C_1v60 | 0.532 / 0.390 | 0.343 / 0.364 |
+| B->X | `A` | negative_unate | tt_027C_1v80 | 0.438 / 0.171 | 0.239 / 0.224 |
+| B->X | `A` | negative_unate | ss_125C_1v60 | 0.697 / 0.311 | 0.344 / 0.487 |
+| A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.457 / 0.175 | 0.234 / 0.241 |
+| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.734 / 0.338 | 0.337 / 0.531 |
+| A->XN | `B` | positive_unate | tt_027C_1v80 | 0.359 / 0.267 | 0.234 / 0.238 |
+| A->XN | `B` | positive_unate | ss_125C_1v60 | 0.593 / 0.458 | 0.337 / 0.525 |
+| B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.423 / 0.161 | 0.234 / 0.208 |
+| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.663 / 0.283 | 0.337 / 0.438 |
+| B->XN | `A` | positive_unate | tt_027C_1v80 | 0.353 / 0.255 | 0.234 / 0.200 |
+| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.563 / 0.412 | 0.337 / 0.413 |
+
+**A->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `X = (!A&B)|(A&!B)`, with `!B` a rising A takes X from 0 to 1, and with `B` a rising A takes X from 1 to 0. Which way X moves on an A edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists A->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+
+**B->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!A`, negative_unate when `A`: by the function `X = (!A&B)|(A&!B)`, with `!A` a rising B takes X from 0 to 1, and with `A` a rising B takes X from 1 to 0. Which way X moves on an B edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists B->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+
+**A->XN is non_unate** in this cell. Simulation of each side state gives negative_unate when `!B`, positive_unate when `B`: by the function `XN = (!A&!B)|(A&B)`, with `!B` a rising A takes XN from 1 to 0, and with `B` a rising A takes XN from 0 to 1. Which way XN moves on an A edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xnor2_1` (a different circuit) lists A->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+
+**B->XN is non_unate** in this cell. Simulation of each side state gives negative_unate when `!A`, positive_unate when `A`: by the function `XN = (!A&!B)|(A&B)`, with `!A` a rising B takes XN from 1 to 0, and with `A` a rising B takes XN from 0 to 1. Which way XN moves on an B edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xnor2_1` (a different circuit) lists B->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
