@@ -201,12 +201,34 @@ fn load_limit_is_the_first_crossing_over_every_slew_row() {
     let mut t = Table::filled(&grid, 0.0);
     t.values = vec![vec![0.2, 1.0, 1.8], vec![0.5, 1.5, 2.5]];
     // Row 1 reaches 1.5 exactly at load 1.0; row 0 only at 1.625.
-    assert!((t.load_limit(1.5) - 1.0).abs() < 1e-12);
-    assert!((t.load_limit(1.0) - 0.5).abs() < 1e-12);
+    assert!((t.load_limit(1.5, 1.0) - 1.0).abs() < 1e-12);
+    assert!((t.load_limit(1.0, 1.0) - 0.5).abs() < 1e-12);
+    // Slews only up to 0.1: row 0 alone.
+    assert!((t.load_limit(1.5, 0.1) - 1.625).abs() < 1e-12);
+    // Up to 0.55, halfway between the rows: that row is 0.35, 1.25, 2.15.
+    assert!((t.load_limit(1.5, 0.55) - (1.0 + 0.25 / 0.9)).abs() < 1e-12);
     // Never reached: the largest load; already exceeded at the first load: the first load.
-    assert_eq!(t.load_limit(3.0), 2.0);
-    assert_eq!(t.load_limit(0.3), 0.0);
+    assert_eq!(t.load_limit(3.0, 1.0), 2.0);
+    assert_eq!(t.load_limit(0.3, 1.0), 0.0);
     for (i, &slew) in grid.slews_ns.iter().enumerate() {
-        assert!(t.interpolate(slew, t.load_limit(1.2)) <= 1.2 + 1e-12, "row {i}");
+        assert!(t.interpolate(slew, t.load_limit(1.2, 1.0)) <= 1.2 + 1e-12, "row {i}");
     }
+}
+
+#[test]
+fn diagonal_limit_splits_the_limit_between_slew_and_load() {
+    let grid = TableGrid {
+        slews_ns: vec![0.01, 0.1, 1.0],
+        loads_pf: vec![0.001, 0.01, 0.1],
+    };
+    let mut t = Table::filled(&grid, 0.0);
+    t.values = vec![vec![0.1, 0.5, 0.9], vec![0.3, 0.7, 1.1], vec![0.5, 0.9, 1.3]];
+    // The diagonal holds 0.1, 0.7, 1.3: 1.0 is crossed on its second segment, at the same
+    // fraction of the (geometric) slew and load segments.
+    let (slew, load) = t.diagonal_limit(1.0);
+    assert!((t.interpolate(slew, load) - 1.0).abs() < 1e-9, "{slew} {load}");
+    let (fs, fl) = ((slew / 0.1).log10(), (load / 0.01).log10());
+    assert!(fs > 0.0 && fs < 1.0 && (fs - fl).abs() < 1e-9, "{slew} {load}");
+    // A limit never reached: the last index point.
+    assert_eq!(t.diagonal_limit(2.0), (1.0, 0.1));
 }

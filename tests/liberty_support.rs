@@ -76,9 +76,10 @@ pub fn transition_violations(lib: &Lib) -> Vec<String> {
                         .filter(|l| *l <= max_cap)
                         .chain([max_cap])
                         .collect();
-                    for slew in table.index_1.iter().filter(|s| **s <= slew_limit) {
+                    let slews = table.index_1.iter().copied().filter(|s| *s <= slew_limit).chain([slew_limit.min(*table.index_1.last().unwrap())]);
+                    for slew in slews {
                         for load in &loads {
-                            let v = table.lookup(slew, load).expect("table lookup inside its index");
+                            let v = table.lookup(&slew, load).expect("table lookup inside its index");
                             if v > max_tran * (1.0 + 1e-9) {
                                 out.push(format!(
                                     "{}/{} from {related} when {:?} {name} at slew {slew}, load {load}: {v} > max_transition {max_tran}",

@@ -539,7 +539,7 @@ fn first_state_arc(library: &Path, cell: &str) -> Option<(String, String, InputS
     let c = lib.cell.iter().find(|c| c.name == cell)?;
     c.pin.iter().find_map(|p| {
         let t = p.timing.iter().find(|t| t.when.is_some())?;
-        let cond = t.sdf_cond.as_ref()?.to_string();
+        let cond = t.sdf_cond.as_ref()?.to_string().trim_matches('"').to_string();
         // sdf_cond is `A == 1'b1 && B == 1'b0`: read the state back from it.
         let state: InputState = cond
             .split("&&")
@@ -717,6 +717,7 @@ fn opensta_picks_the_state_arc_under_case_analysis() {
                 let side: Vec<(String, bool)> = match &t.sdf_cond {
                     Some(c) => c
                         .to_string()
+                        .trim_matches('"')
                         .split("&&")
                         .map(|term| {
                             let (p, v) = term.split_once("==").unwrap();
@@ -727,7 +728,8 @@ fn opensta_picks_the_state_arc_under_case_analysis() {
                 };
                 for (edge, table) in [("rise", &t.cell_rise), ("fall", &t.cell_fall)] {
                     let want = table.as_ref().unwrap().lookup(&slew, &load).unwrap();
-                    let tag = format!("{related}->{} {edge} when {:?}", pin.name, t.when.as_ref().map(|w| w.to_string()));
+                    let when = t.sdf_cond.as_ref().map_or("default".to_string(), |c| c.to_string().replace('"', ""));
+                    let tag = format!("{related}->{} {edge} when {when}", pin.name);
                     script += &format!("puts \"== {tag}\"\n");
                     for (p, v) in &side {
                         script += &format!("set_case_analysis {} [get_ports {p}]\n", u8::from(*v));

@@ -4,12 +4,18 @@
 //! capacitance 1pF, resistance 1kohm; 50 % delay thresholds and 20-80 % slews; NLDM tables
 //! with explicit indexes; pg_pins VPWR/VGND/VPB/VNB. Internal power tables hold energy per
 //! transition (pJ, the kit's convention of supply energy minus 1/2 C V^2).
+//!
+//! Each input-to-output arc is written as a default timing group (worst case over every
+//! sensitizing side state, the sense over all of them) followed by one group per side state
+//! with `when`/`sdf_cond` and that state's measured sense and tables. Limits are derived
+//! from the tables: no output transition within (input slew <= the input's max_transition,
+//! load <= the output's max_capacitance) exceeds [`MAX_TRANSITION_NS`].
 use super::arcs::Edge;
 use super::corner::Corner;
 use super::deck::{DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW};
 use super::function::{sdf_condition, state_condition, Expr};
 use super::table::{Table, SLEW_RANGE_NS};
-use super::CellCharacterization;
+use super::{CellCharacterization, TimingArc};
 use anyhow::{bail, Result};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -215,17 +221,42 @@ pub fn library_text_with(
 /// The largest slew we promise: on input pins (the table's slew range) and on output pins.
 pub const MAX_TRANSITION_NS: f64 = SLEW_RANGE_NS.1;
 
+/// The largest input slew `input` accepts: [`MAX_TRANSITION_NS`], unless some output follows
+/// that input so closely (a pass gate) that at that slew the output's transition exceeds
+/// [`MAX_TRANSITION_NS`] even at the smallest load; then the slew where that output's table
+/// crosses the limit along its diagonal, which leaves the output a load range to drive.
+pub fn input_max_transition_ns(c: &CellCharacterization, input: &str) -> f64 {
+    default_transition_tables(c, |a| a.input == input)
+        .filter(|t| t.interpolate(MAX_TRANSITION_NS, t.index_2[0]) > MAX_TRANSITION_NS)
+        .map(|t| t.diagonal_limit(MAX_TRANSITION_NS).0)
+        .fold(MAX_TRANSITION_NS, f64::min)
+}
+
 /// The largest load on `output` at which no arc's output transition exceeds
-/// [`MAX_TRANSITION_NS`] for any input slew up to it; the largest table load for an output
-/// without arcs (a pass gate, whose transition depends on its driver).
+/// [`MAX_TRANSITION_NS`] for any input slew up to its input's [`input_max_transition_ns`];
+/// the largest table load for an output without arcs (a pass gate characterized without
+/// tables, whose transition depends on its driver).
 pub fn max_capacitance_pf(c: &CellCharacterization, output: &str) -> f64 {
     let largest = *c.grid.loads_pf.last().expect("grid has loads");
     c.arcs
         .iter()
-        .filter(|a| a.output == output)
-        .flat_map(|a| [&a.rise_transition, &a.fall_transition])
-        .map(|t| t.load_limit(MAX_TRANSITION_NS))
+        .filter(|a| a.output == output && a.when.is_none())
+        .flat_map(|a| {
+            let max_slew = input_max_transition_ns(c, &a.input);
+            [&a.rise_transition, &a.fall_transition].map(|t| t.load_limit(MAX_TRANSITION_NS, max_slew))
+        })
         .fold(largest, f64::min)
+}
+
+/// The transition tables of the default arcs (worst over side states) `select` picks.
+fn default_transition_tables<'a>(
+    c: &'a CellCharacterization,
+    select: impl Fn(&TimingArc) -> bool + 'a,
+) -> impl Iterator<Item = &'a Table> + 'a {
+    c.arcs
+        .iter()
+        .filter(move |a| a.when.is_none() && select(a))
+        .flat_map(|a| [&a.rise_transition, &a.fall_transition])
 }
 
 /// `v` rounded down to the digits [`number`] prints, so a printed limit never exceeds the true one.
@@ -307,7 +338,7 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         writeln!(
             t,
             "            max_transition : {};\n{related}\n        }}",
-            number(MAX_TRANSITION_NS)
+            number(floor_significant(input_max_transition_ns(c, &cap.pin)))
         )?;
     }
     let (n1, n2) = (c.grid.slews_ns.len(), c.grid.loads_pf.len());

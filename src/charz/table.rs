@@ -89,12 +89,21 @@ impl Table {
 
 impl Table {
     /// The largest load, within the load index, at which the interpolated table stays at or
-    /// below `limit` for every input slew in the slew index. Interpolation is linear between
-    /// index points, so checking each slew row's first crossing is enough.
-    pub fn load_limit(&self, limit: f64) -> f64 {
+    /// below `limit` for every input slew up to `max_slew`. Interpolation is linear between
+    /// index points, so each index row up to `max_slew`, and the row at `max_slew`, is checked
+    /// up to its first crossing.
+    pub fn load_limit(&self, limit: f64, max_slew: f64) -> f64 {
         let loads = &self.index_2;
+        let at_max_slew: Vec<f64> = loads.iter().map(|&l| self.interpolate(max_slew, l)).collect();
+        let rows = self
+            .index_1
+            .iter()
+            .zip(&self.values)
+            .filter(|(s, _)| **s <= max_slew)
+            .map(|(_, row)| row.as_slice())
+            .chain([at_max_slew.as_slice()]);
         let mut best = *loads.last().expect("tables have loads");
-        for row in &self.values {
+        for row in rows {
             if row[0] > limit {
                 return loads[0];
             }
@@ -104,6 +113,36 @@ impl Table {
             }
         }
         best
+    }
+
+    /// The point (slew, load) where the table first exceeds `limit` walking the table's
+    /// diagonal (slew and load each at the same fraction of their geometric index), or the
+    /// last index point if it never does: an even split of the limit between the two axes.
+    pub fn diagonal_limit(&self, limit: f64) -> (f64, f64) {
+        let (n1, n2) = (self.index_1.len() - 1, self.index_2.len() - 1);
+        let along = |index: &[f64], n: usize, t: f64| {
+            let x = t * n as f64;
+            let k = (x.floor() as usize).min(n - 1);
+            index[k] * (index[k + 1] / index[k]).powf(x - k as f64)
+        };
+        let point = |t: f64| (along(&self.index_1, n1, t), along(&self.index_2, n2, t));
+        let over = |t: f64| {
+            let (s, l) = point(t);
+            self.interpolate(s, l) > limit
+        };
+        if !over(1.0) {
+            return point(1.0);
+        }
+        let (mut low, mut high) = (0.0, 1.0);
+        for _ in 0..50 {
+            let mid = (low + high) / 2.0;
+            if over(mid) {
+                high = mid;
+            } else {
+                low = mid;
+            }
+        }
+        point(low)
     }
 }
 
