@@ -730,7 +730,7 @@ fn opensta_picks_the_state_arc_under_case_analysis() {
                     let want = table.as_ref().unwrap().lookup(&slew, &load).unwrap();
                     let when = t.sdf_cond.as_ref().map_or("default".to_string(), |c| c.to_string().replace('"', ""));
                     let tag = format!("{related}->{} {edge} when {when}", pin.name);
-                    script += &format!("puts \"== {tag}\"\n");
+                    script += &format!("puts \"@@ {tag}\"\n");
                     for (p, v) in &side {
                         script += &format!("set_case_analysis {} [get_ports {p}]\n", u8::from(*v));
                     }
@@ -745,7 +745,7 @@ fn opensta_picks_the_state_arc_under_case_analysis() {
         let text = run_tool("sta", &script, &dir);
         assert!(warnings(&text).is_empty(), "sta warnings:\n{text}");
         for (tag, want, default) in &expected {
-            let section = text.split("== ").find(|s| s.starts_with(tag.as_str())).unwrap();
+            let section = text.split("@@ ").find(|s| s.starts_with(tag.as_str())).unwrap_or_else(|| panic!("no report for {tag}:\n{text}"));
             let arrival: f64 = section
                 .lines()
                 .find(|l| l.contains("data arrival time"))

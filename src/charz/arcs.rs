@@ -112,33 +112,35 @@ impl ArcPlan {
     }
 }
 
+/// Every side state of `inputs` (all but `input`) in which `input` toggles `function`, in
+/// binary counting order of the side pins.
+pub fn sensitizations(function: &Expr, inputs: &[String], input: &str) -> Result<Vec<Sensitization>> {
+    let side_pins: Vec<String> = inputs.iter().filter(|p| *p != input).cloned().collect();
+    let mut out = Vec::new();
+    for side in all_states(&side_pins) {
+        let at = |v: bool| -> Result<bool> {
+            let mut s = side.clone();
+            s.insert(input.to_string(), v);
+            function.eval(&s)
+        };
+        let (low, high) = (at(false)?, at(true)?);
+        if low != high {
+            out.push(Sensitization {
+                side,
+                follows_input: high,
+            });
+        }
+    }
+    Ok(out)
+}
+
 /// Every arc of `cell`, in output then input order; inputs that never affect an output give no arc.
 pub fn plan_arcs(cell: &CellSpec) -> Result<Vec<ArcPlan>> {
     let mut arcs = Vec::new();
     for output in &cell.outputs {
         let function = Expr::parse(&output.function)?;
         for input in &cell.inputs {
-            let side_pins: Vec<String> = cell
-                .inputs
-                .iter()
-                .filter(|p| *p != input)
-                .cloned()
-                .collect();
-            let mut sensitizations = Vec::new();
-            for side in all_states(&side_pins) {
-                let at = |v: bool| -> Result<bool> {
-                    let mut s = side.clone();
-                    s.insert(input.clone(), v);
-                    function.eval(&s)
-                };
-                let (low, high) = (at(false)?, at(true)?);
-                if low != high {
-                    sensitizations.push(Sensitization {
-                        side,
-                        follows_input: high,
-                    });
-                }
-            }
+            let sensitizations = sensitizations(&function, &cell.inputs, input)?;
             if !sensitizations.is_empty() {
                 arcs.push(ArcPlan {
                     output: output.name.clone(),

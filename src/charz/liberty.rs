@@ -226,10 +226,11 @@ pub const MAX_TRANSITION_NS: f64 = SLEW_RANGE_NS.1;
 /// [`MAX_TRANSITION_NS`] even at the smallest load; then the slew where that output's table
 /// crosses the limit along its diagonal, which leaves the output a load range to drive.
 pub fn input_max_transition_ns(c: &CellCharacterization, input: &str) -> f64 {
-    default_transition_tables(c, |a| a.input == input)
+    let limit = default_transition_tables(c, |a| a.input == input)
         .filter(|t| t.interpolate(MAX_TRANSITION_NS, t.index_2[0]) > MAX_TRANSITION_NS)
         .map(|t| t.diagonal_limit(MAX_TRANSITION_NS).0)
-        .fold(MAX_TRANSITION_NS, f64::min)
+        .fold(MAX_TRANSITION_NS, f64::min);
+    floor_significant(limit)
 }
 
 /// The largest load on `output` at which no arc's output transition exceeds
@@ -238,14 +239,27 @@ pub fn input_max_transition_ns(c: &CellCharacterization, input: &str) -> f64 {
 /// tables, whose transition depends on its driver).
 pub fn max_capacitance_pf(c: &CellCharacterization, output: &str) -> f64 {
     let largest = *c.grid.loads_pf.last().expect("grid has loads");
-    c.arcs
+    let limit = c.arcs
         .iter()
         .filter(|a| a.output == output && a.when.is_none())
         .flat_map(|a| {
             let max_slew = input_max_transition_ns(c, &a.input);
-            [&a.rise_transition, &a.fall_transition].map(|t| t.load_limit(MAX_TRANSITION_NS, max_slew))
+            [&a.rise_transition, &a.fall_transition]
+                .map(|t| as_printed(t).load_limit(MAX_TRANSITION_NS, max_slew))
         })
-        .fold(largest, f64::min)
+        .fold(largest, f64::min);
+    floor_significant(limit)
+}
+
+/// `t` as a reader of the written file sees it: every number rounded as [`number`] prints
+/// it, so limits derived from it hold for the file.
+fn as_printed(t: &Table) -> Table {
+    let round = |v: &f64| number(*v).parse::<f64>().expect("number prints a number");
+    Table {
+        index_1: t.index_1.iter().map(round).collect(),
+        index_2: t.index_2.iter().map(round).collect(),
+        values: t.values.iter().map(|r| r.iter().map(round).collect()).collect(),
+    }
 }
 
 /// The transition tables of the default arcs (worst over side states) `select` picks.
@@ -259,7 +273,7 @@ fn default_transition_tables<'a>(
         .flat_map(|a| [&a.rise_transition, &a.fall_transition])
 }
 
-/// `v` rounded down to the digits [`number`] prints, so a printed limit never exceeds the true one.
+/// `v` rounded down to the digits [`number`] prints, so a printed limit never exceeds the derived one.
 fn floor_significant(v: f64) -> f64 {
     let scale = 10f64.powi(SIGNIFICANT_DIGITS - 1 - v.abs().log10().floor() as i32);
     (v * scale).floor() / scale
@@ -338,7 +352,7 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         writeln!(
             t,
             "            max_transition : {};\n{related}\n        }}",
-            number(floor_significant(input_max_transition_ns(c, &cap.pin)))
+            number(input_max_transition_ns(c, &cap.pin))
         )?;
     }
     let (n1, n2) = (c.grid.slews_ns.len(), c.grid.loads_pf.len());
@@ -376,7 +390,7 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         writeln!(
             t,
             "            max_capacitance : {};\n            max_transition : {};",
-            number(floor_significant(max_capacitance_pf(c, &out.name))),
+            number(max_capacitance_pf(c, &out.name)),
             number(MAX_TRANSITION_NS)
         )?;
         writeln!(

@@ -5,7 +5,8 @@ use super::cell::{CellView, PreparedCell};
 use super::datasheet_corners;
 use super::passgate::{self, PassGateReport};
 use crate::charz::corner::Corner;
-use crate::charz::function::{all_states, state_condition, Expr};
+use crate::charz::arcs::sensitizations;
+use crate::charz::function::{state_condition, Expr};
 use crate::charz::liberty_reader::{state_timing_table, timing_table, Group};
 use crate::charz::table::Table;
 use anyhow::{bail, Context, Result};
@@ -501,24 +502,17 @@ fn why_directions(view: &CellView, output: &str, input: &str) -> Result<String> 
         .find(|l| l.name == output)
         .with_context(|| format!("no function for {output}"))?;
     let f = Expr::parse(&logic.function)?;
-    let side: Vec<String> = view.logic.inputs.iter().filter(|p| *p != input).cloned().collect();
-    let mut parts = Vec::new();
-    for state in all_states(&side) {
-        let at = |v: bool| -> Result<bool> {
-            let mut s = state.clone();
-            s.insert(input.to_string(), v);
-            f.eval(&s)
-        };
-        let (low, high) = (at(false)?, at(true)?);
-        if low != high {
-            parts.push(format!(
+    let parts: Vec<String> = sensitizations(&f, &view.logic.inputs, input)?
+        .iter()
+        .map(|s| {
+            format!(
                 "with `{}` a rising {input} takes {output} from {} to {}",
-                state_condition(&state),
-                u8::from(low),
-                u8::from(high)
-            ));
-        }
-    }
+                state_condition(&s.side),
+                u8::from(!s.follows_input),
+                u8::from(s.follows_input)
+            )
+        })
+        .collect();
     Ok(format!("by the function `{output} = {}`, {}", logic.function, parts.join(", and ")))
 }
 

@@ -51,14 +51,17 @@ submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
   `gatelabs__<cell>`, so Magic's view is `build/cells/<cell>/gatelabs__<cell>.mag`.
 - `src/`: the Rust core — `tech` (layers, rules, templates: the one place for numbers),
   `symbolic` (source format), `layout` (geometry), `route` (Lee maze and track routers),
-  `routescript`, `write` (GDS, LEF, .mag), `signoff` (DRC/LVS/XOR runners), `charz`
+  `routescript`, `write` (GDS, LEF, .mag), `signoff` (DRC/LVS/XOR runners), `models` (the one
+  place every ngspice deck gets its SKY130 models from: docs/models.md), `charz`
   (characterization, Liberty), `grade`; `src/main.rs` is a thin CLI (`gatelabs --help`).
 - `scripts/`: Magic Tcl, KLayout Python and shell the runners drive.
 - `labs/<lab>/`: the student skeleton and the lab sheet.
 - `tests/cases/`: project-written submissions (reference and damaged); `tests/fixtures/`:
   files taken from elsewhere.
 - `lib/`: Liberty per corner (`gatelabs__tt_027C_1v80.lib`, ...) from our own ngspice runs
-  on the extracted netlists; `make temps` regenerates all nine corners.
+  on the extracted netlists, with state-dependent arcs (`when`/`sdf_cond`) beside the worst-case
+  default arcs and limits derived from max_transition (docs/liberty.md); `make temps`
+  regenerates all nine corners.
 - `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
   cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`).
 - `docs/`: measurements (`m1.md`) and benchmark reports (`bench/`).

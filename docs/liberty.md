@@ -1,0 +1,82 @@
+# The Liberty files: state-dependent arcs, limits, checks
+
+`lib/gatelabs__<corner>.lib` (nine corners, `make temps`) is written by `src/charz/liberty.rs`
+from our own ngspice runs on the Magic-extracted netlists (models: docs/models.md).
+
+## State-dependent arcs
+
+For every input-to-output arc the characterizer already simulated each sensitizing side
+state (every state of the other inputs in which the input toggles the output) with both
+input edges. Each arc is now written as
+
+- one **default** timing group (no `when`): the worst case over all those states, with the
+  sense over all of them (`non_unate` when the states disagree); and
+- one timing group **per side state**, with `when` (Liberty syntax, e.g. `A0&!A1`),
+  `sdf_cond` (SDF/Verilog syntax, `A0 == 1'b1 && A1 == 1'b0`), that state's measured sense
+  and its own tables.
+
+Internal power stays one group per related pin (the default's worst case), as in the kit.
+
+**Timing sense is measured**, not taken from the function: every arc simulation also reads
+the output's level at the start of the input ramp and at the end, and the characterization
+fails, naming cell, corner, arc, table index and state, if the output did not move the way
+the function says (`tests/charz_cells.rs` feeds an inverter declared as a buffer and sees
+that error). The sense of each state is the direction measured there.
+
+What the state arcs change, at tt 27 C, slew 0.122 ns, load 0.0095 pF (datasheet point):
+
+| Arc | default (worst) rise / fall | per state |
+|---|---|---|
+| mux2i_1 S->Y | 0.286 / 0.179 | `A0&!A1` (positive_unate) 0.202 / 0.179; `!A0&A1` (negative_unate) 0.286 / 0.167 |
+
+The datasheets (`cells/<cell>/<cell>.md`) list every state arc at tt and ss and explain each
+non-unate arc (mux2i_1 S->Y, cplsum_1 CIN/H->S, xnx2_1, tgmaj_1 H->COUT).
+
+### OpenSTA reads and picks them
+
+`tests/views_libs.rs` (`opensta_picks_the_state_arc_under_case_analysis`) times each cell
+alone in OpenSTA for every timing group and both output edges: without case analysis the
+arrival equals the default table; with the side inputs held by `set_case_analysis` it
+equals that state's table (within 2e-5 ns).
+
+### The allcells block, before and after
+
+The same routed result (ORFS, `blocks/allcells/run.sh`, SPEF from OpenRCX) timed with
+OpenSTA and the tt library before (commit b36b800) and after this change:
+
+| | before | after |
+|---|---|---|
+| worst path (i1_S -> chain_out), no case analysis | 1.592 ns, slack 8.408 | 1.592 ns, slack 8.408 (identical report: the default arcs are the worst case) |
+| same path, mux2i_1 A0=1, A1=0 held (`set_case_analysis` on its pins) | 1.592 ns; mux S->Y 0.294 ns | 1.516 ns; mux S->Y 0.218 ns (the `A0&!A1` arc) |
+| max_capacitance / max_slew violations | none | none |
+
+## Limits consistent with max_transition
+
+max_capacitance used to be the largest table load (0.181 pF for x1 cells), where output
+transitions reach 2.5-3.3 ns at tt. Now, per output and corner:
+
+- every output promises `max_transition : 1.5` (the largest input slew of the tables);
+- an input's `max_transition` is 1.5 ns, unless an output follows that input so closely (a
+  transmission-gate path: tgmaj_1 A and CIN -> COUT) that at 1.5 ns the output's transition
+  is above 1.5 ns even at the smallest load; then the input gets the slew where that
+  output's table crosses 1.5 ns along its diagonal (slew and load at the same fraction of
+  their geometric range), e.g. 0.730 ns at tt;
+- `max_capacitance` is the largest load at which no arc's transition exceeds 1.5 ns for any
+  input slew up to its input's max_transition (interpolation is linear between index
+  points, so each index row, the row at the slew limit, and the first crossing decide it),
+  rounded down. At tt: cplsum_1 S 0.0884, mux2i_1 Y 0.0887, tgmaj_1 COUT 0.0778,
+  xnx2_1 X 0.0836 / XN 0.0839 pF; tg_1 Y has no tables (pass-gate report) and keeps 0.181.
+
+`tests/views_libs.rs` reads every library with liberty-db and checks every transition
+table at every index slew up to the related input's max_transition (and at that slew) and
+every index load up to max_capacitance (and at it): none exceeds the output's
+max_transition. A copy with max_capacitance raised to the largest load fails that check.
+
+## Read back with liberty-db
+
+Tests read every Liberty they write, and every committed one, with the `liberty-db` crate
+(`tests/liberty_support.rs`): it must parse, know every attribute (none left "undefined"),
+and match the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` in units, thresholds, delay model,
+pg_pins (names, types, voltage names) and the attributes the kit's mux2i_1 pins carry. The
+datasheet generator keeps our small reader (`charz::liberty_reader`), so that liberty-db
+(about 3.5 minutes to compile here) is a test-only dependency.
