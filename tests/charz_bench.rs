@@ -4,6 +4,8 @@
 //! OpenROAD, and the interpolation check on every arc at tt.
 #[path = "charz_support.rs"]
 mod support;
+#[path = "liberty_support.rs"]
+mod liberty_support;
 
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::interpolation::{check_point, segment_midpoint};
@@ -32,6 +34,8 @@ fn all_corners_7x7_benchmark() {
     let libraries = write_libraries(&dir.join("lib"), &outcomes).unwrap();
     assert_eq!(libraries.len(), 9);
     for library in &libraries {
+        let violations = liberty_support::transition_violations(&liberty_support::read_back(library));
+        assert!(violations.is_empty(), "{violations:?}");
         let name = library.file_stem().unwrap().to_str().unwrap();
         for program in ["sta", "openroad"] {
             let text = support::read_with(program, library, name, &dir);

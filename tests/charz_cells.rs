@@ -3,6 +3,8 @@
 //! usable for timing, Verilog models checked with iverilog, and failed measurements named.
 #[path = "charz_support.rs"]
 mod support;
+#[path = "liberty_support.rs"]
+mod liberty_support;
 
 use gatelabs::charz::arcs::TimingSense;
 use gatelabs::charz::corner::Corner;
@@ -37,6 +39,7 @@ fn fixture() -> &'static Fixture {
         let library = write_libraries(&dir.join("lib"), &outcomes)
             .unwrap()
             .remove(0);
+        liberty_support::read_back(&library);
         let cells = outcomes.into_iter().map(|o| o.result.unwrap()).collect();
         Fixture {
             dir,
