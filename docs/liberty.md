@@ -79,4 +79,4 @@ Tests read every Liberty they write, and every committed one, with the `liberty-
 and match the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` in units, thresholds, delay model,
 pg_pins (names, types, voltage names) and the attributes the kit's mux2i_1 pins carry. The
 datasheet generator keeps our small reader (`charz::liberty_reader`), so that liberty-db
-(about 3.5 minutes to compile here) is a test-only dependency.
+(228 s to compile alone pinned to two cores of this shared machine, dependencies included) is a test-only dependency.
