@@ -563,7 +563,7 @@ fn write_state_arcs(
                     .collect();
                 let mut note = format!(
                     "**{i}->{o} is non_unate** in this cell. Simulation of each side state gives {}: {}. \
-                     Which way {o} moves on an {i} edge depends on the side inputs, so no single sense is true for the \
+                     Which way {o} moves on an edge of {i} depends on the side inputs, so no single sense is true for the \
                      arc as a whole; a timing engine gets the sense from the `when` arcs.",
                     states.join(", "),
                     why_directions(view, o, i)?

@@ -46,6 +46,6 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | H->S | `CIN` | negative_unate | tt_027C_1v80 | 0.231 / 0.177 | 0.184 / 0.065 |
 | H->S | `CIN` | negative_unate | ss_125C_1v60 | 0.338 / 0.243 | 0.258 / 0.101 |
 
-**CIN->S is non_unate** in this cell. Simulation of each side state gives positive_unate when `!H`, negative_unate when `H`: by the function `S = (!CIN&H)|(CIN&!H)`, with `!H` a rising CIN takes S from 0 to 1, and with `H` a rising CIN takes S from 1 to 0. Which way S moves on an CIN edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists B->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+**CIN->S is non_unate** in this cell. Simulation of each side state gives positive_unate when `!H`, negative_unate when `H`: by the function `S = (!CIN&H)|(CIN&!H)`, with `!H` a rising CIN takes S from 0 to 1, and with `H` a rising CIN takes S from 1 to 0. Which way S moves on an edge of CIN depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists B->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
 
-**H->S is non_unate** in this cell. Simulation of each side state gives positive_unate when `!CIN`, negative_unate when `CIN`: by the function `S = (!CIN&H)|(CIN&!H)`, with `!CIN` a rising H takes S from 0 to 1, and with `CIN` a rising H takes S from 1 to 0. Which way S moves on an H edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists A->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+**H->S is non_unate** in this cell. Simulation of each side state gives positive_unate when `!CIN`, negative_unate when `CIN`: by the function `S = (!CIN&H)|(CIN&!H)`, with `!CIN` a rising H takes S from 0 to 1, and with `CIN` a rising H takes S from 1 to 0. Which way S moves on an edge of H depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists A->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.

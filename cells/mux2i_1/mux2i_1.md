@@ -51,4 +51,4 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | S->Y | `A0&!A1` | positive_unate | tt_027C_1v80 | 0.202 / 0.179 | 0.177 / 0.061 |
 | S->Y | `A0&!A1` | positive_unate | ss_125C_1v60 | 0.286 / 0.245 | 0.247 / 0.095 |
 
-**S->Y is non_unate** in this cell. Simulation of each side state gives negative_unate when `!A0&A1`, positive_unate when `A0&!A1`: by the function `Y = (!A0&!S)|(!A1&S)`, with `!A0&A1` a rising S takes Y from 1 to 0, and with `A0&!A1` a rising S takes Y from 0 to 1. Which way Y moves on an S edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__mux2i_1` (a different circuit) lists S->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+**S->Y is non_unate** in this cell. Simulation of each side state gives negative_unate when `!A0&A1`, positive_unate when `A0&!A1`: by the function `Y = (!A0&!S)|(!A1&S)`, with `!A0&A1` a rising S takes Y from 1 to 0, and with `A0&!A1` a rising S takes Y from 0 to 1. Which way Y moves on an edge of S depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__mux2i_1` (a different circuit) lists S->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.

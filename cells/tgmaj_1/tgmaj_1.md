@@ -53,4 +53,4 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | H->COUT | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.129 / 0.094 | 0.170 / 0.074 |
 | H->COUT | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.172 / 0.125 | 0.235 / 0.106 |
 
-**H->COUT is non_unate** in this cell. Simulation of each side state gives positive_unate when `!A&CIN`, negative_unate when `A&!CIN`: by the function `COUT = (CIN&H)|(A&!H)`, with `!A&CIN` a rising H takes COUT from 0 to 1, and with `A&!CIN` a rising H takes COUT from 1 to 0. Which way COUT moves on an H edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
+**H->COUT is non_unate** in this cell. Simulation of each side state gives positive_unate when `!A&CIN`, negative_unate when `A&!CIN`: by the function `COUT = (CIN&H)|(A&!H)`, with `!A&CIN` a rising H takes COUT from 0 to 1, and with `A&!CIN` a rising H takes COUT from 1 to 0. Which way COUT moves on an edge of H depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.

@@ -58,10 +58,10 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | B->XN | `A` | positive_unate | tt_027C_1v80 | 0.353 / 0.255 | 0.234 / 0.200 |
 | B->XN | `A` | positive_unate | ss_125C_1v60 | 0.563 / 0.412 | 0.337 / 0.413 |
 
-**A->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `X = (!A&B)|(A&!B)`, with `!B` a rising A takes X from 0 to 1, and with `B` a rising A takes X from 1 to 0. Which way X moves on an A edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists A->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+**A->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `X = (!A&B)|(A&!B)`, with `!B` a rising A takes X from 0 to 1, and with `B` a rising A takes X from 1 to 0. Which way X moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists A->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
 
-**B->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!A`, negative_unate when `A`: by the function `X = (!A&B)|(A&!B)`, with `!A` a rising B takes X from 0 to 1, and with `A` a rising B takes X from 1 to 0. Which way X moves on an B edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists B->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+**B->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!A`, negative_unate when `A`: by the function `X = (!A&B)|(A&!B)`, with `!A` a rising B takes X from 0 to 1, and with `A` a rising B takes X from 1 to 0. Which way X moves on an edge of B depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists B->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
 
-**A->XN is non_unate** in this cell. Simulation of each side state gives negative_unate when `!B`, positive_unate when `B`: by the function `XN = (!A&!B)|(A&B)`, with `!B` a rising A takes XN from 1 to 0, and with `B` a rising A takes XN from 0 to 1. Which way XN moves on an A edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xnor2_1` (a different circuit) lists A->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+**A->XN is non_unate** in this cell. Simulation of each side state gives negative_unate when `!B`, positive_unate when `B`: by the function `XN = (!A&!B)|(A&B)`, with `!B` a rising A takes XN from 1 to 0, and with `B` a rising A takes XN from 0 to 1. Which way XN moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xnor2_1` (a different circuit) lists A->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
 
-**B->XN is non_unate** in this cell. Simulation of each side state gives negative_unate when `!A`, positive_unate when `A`: by the function `XN = (!A&!B)|(A&B)`, with `!A` a rising B takes XN from 1 to 0, and with `A` a rising B takes XN from 0 to 1. Which way XN moves on an B edge depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xnor2_1` (a different circuit) lists B->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
+**B->XN is non_unate** in this cell. Simulation of each side state gives negative_unate when `!A`, positive_unate when `A`: by the function `XN = (!A&!B)|(A&B)`, with `!A` a rising B takes XN from 1 to 0, and with `A` a rising B takes XN from 0 to 1. Which way XN moves on an edge of B depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xnor2_1` (a different circuit) lists B->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
