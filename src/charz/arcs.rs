@@ -47,6 +47,20 @@ pub enum TimingSense {
 }
 
 impl TimingSense {
+    /// The sense of an arc whose states each say whether the output follows the input.
+    pub fn combine(follows: impl IntoIterator<Item = bool>) -> TimingSense {
+        let (mut any_follow, mut any_invert) = (false, false);
+        for f in follows {
+            any_follow |= f;
+            any_invert |= !f;
+        }
+        match (any_follow, any_invert) {
+            (true, false) => TimingSense::PositiveUnate,
+            (false, true) => TimingSense::NegativeUnate,
+            _ => TimingSense::NonUnate,
+        }
+    }
+
     pub fn liberty_name(self) -> &'static str {
         match self {
             TimingSense::PositiveUnate => "positive_unate",
@@ -92,18 +106,32 @@ pub struct ArcPlan {
 }
 
 impl ArcPlan {
+    /// The sense the function predicts; the characterizer measures it (see `procedures`).
     pub fn sense(&self) -> TimingSense {
-        let follows = self
-            .sensitizations
-            .iter()
-            .filter(|s| s.follows_input)
-            .count();
-        match follows {
-            0 => TimingSense::NegativeUnate,
-            n if n == self.sensitizations.len() => TimingSense::PositiveUnate,
-            _ => TimingSense::NonUnate,
+        TimingSense::combine(self.sensitizations.iter().map(|s| s.follows_input))
+    }
+}
+
+/// Every side state of `inputs` (all but `input`) in which `input` toggles `function`, in
+/// binary counting order of the side pins.
+pub fn sensitizations(function: &Expr, inputs: &[String], input: &str) -> Result<Vec<Sensitization>> {
+    let side_pins: Vec<String> = inputs.iter().filter(|p| *p != input).cloned().collect();
+    let mut out = Vec::new();
+    for side in all_states(&side_pins) {
+        let at = |v: bool| -> Result<bool> {
+            let mut s = side.clone();
+            s.insert(input.to_string(), v);
+            function.eval(&s)
+        };
+        let (low, high) = (at(false)?, at(true)?);
+        if low != high {
+            out.push(Sensitization {
+                side,
+                follows_input: high,
+            });
         }
     }
+    Ok(out)
 }
 
 /// Every arc of `cell`, in output then input order; inputs that never affect an output give no arc.
@@ -112,27 +140,7 @@ pub fn plan_arcs(cell: &CellSpec) -> Result<Vec<ArcPlan>> {
     for output in &cell.outputs {
         let function = Expr::parse(&output.function)?;
         for input in &cell.inputs {
-            let side_pins: Vec<String> = cell
-                .inputs
-                .iter()
-                .filter(|p| *p != input)
-                .cloned()
-                .collect();
-            let mut sensitizations = Vec::new();
-            for side in all_states(&side_pins) {
-                let at = |v: bool| -> Result<bool> {
-                    let mut s = side.clone();
-                    s.insert(input.clone(), v);
-                    function.eval(&s)
-                };
-                let (low, high) = (at(false)?, at(true)?);
-                if low != high {
-                    sensitizations.push(Sensitization {
-                        side,
-                        follows_input: high,
-                    });
-                }
-            }
+            let sensitizations = sensitizations(&function, &cell.inputs, input)?;
             if !sensitizations.is_empty() {
                 arcs.push(ArcPlan {
                     output: output.name.clone(),

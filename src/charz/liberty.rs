@@ -4,12 +4,18 @@
 //! capacitance 1pF, resistance 1kohm; 50 % delay thresholds and 20-80 % slews; NLDM tables
 //! with explicit indexes; pg_pins VPWR/VGND/VPB/VNB. Internal power tables hold energy per
 //! transition (pJ, the kit's convention of supply energy minus 1/2 C V^2).
+//!
+//! Each input-to-output arc is written as a default timing group (worst case over every
+//! sensitizing side state, the sense over all of them) followed by one group per side state
+//! with `when`/`sdf_cond` and that state's measured sense and tables. Limits are derived
+//! from the tables: no output transition within (input slew <= the input's max_transition,
+//! load <= the output's max_capacitance) exceeds [`MAX_TRANSITION_NS`].
 use super::arcs::Edge;
 use super::corner::Corner;
 use super::deck::{DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW};
-use super::function::{state_condition, Expr};
+use super::function::{sdf_condition, state_condition, Expr};
 use super::table::{Table, SLEW_RANGE_NS};
-use super::CellCharacterization;
+use super::{CellCharacterization, TimingArc};
 use anyhow::{bail, Result};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -115,7 +121,7 @@ pub fn library_text_with(
     writeln!(
         t,
         "    default_max_transition : {};",
-        number(SLEW_RANGE_NS.1)
+        number(MAX_TRANSITION_NS)
     )?;
     let pct = |f: f64| number(f * 100.0);
     for edge in ["rise", "fall"] {
@@ -212,6 +218,67 @@ pub fn library_text_with(
     Ok(t)
 }
 
+/// The largest slew we promise: on input pins (the table's slew range) and on output pins.
+pub const MAX_TRANSITION_NS: f64 = SLEW_RANGE_NS.1;
+
+/// The largest input slew `input` accepts: [`MAX_TRANSITION_NS`], unless some output follows
+/// that input so closely (a pass gate) that at that slew the output's transition exceeds
+/// [`MAX_TRANSITION_NS`] even at the smallest load; then the slew where that output's table
+/// crosses the limit along its diagonal, which leaves the output a load range to drive.
+pub fn input_max_transition_ns(c: &CellCharacterization, input: &str) -> f64 {
+    let limit = default_transition_tables(c, |a| a.input == input)
+        .filter(|t| t.interpolate(MAX_TRANSITION_NS, t.index_2[0]) > MAX_TRANSITION_NS)
+        .map(|t| t.diagonal_limit(MAX_TRANSITION_NS).0)
+        .fold(MAX_TRANSITION_NS, f64::min);
+    floor_significant(limit)
+}
+
+/// The largest load on `output` at which no arc's output transition exceeds
+/// [`MAX_TRANSITION_NS`] for any input slew up to its input's [`input_max_transition_ns`];
+/// the largest table load for an output without arcs (a pass gate characterized without
+/// tables, whose transition depends on its driver).
+pub fn max_capacitance_pf(c: &CellCharacterization, output: &str) -> f64 {
+    let largest = *c.grid.loads_pf.last().expect("grid has loads");
+    let limit = c.arcs
+        .iter()
+        .filter(|a| a.output == output && a.when.is_none())
+        .flat_map(|a| {
+            let max_slew = input_max_transition_ns(c, &a.input);
+            [&a.rise_transition, &a.fall_transition]
+                .map(|t| as_printed(t).load_limit(MAX_TRANSITION_NS, max_slew))
+        })
+        .fold(largest, f64::min);
+    floor_significant(limit)
+}
+
+/// `t` as a reader of the written file sees it: every number rounded as [`number`] prints
+/// it, so limits derived from it hold for the file.
+fn as_printed(t: &Table) -> Table {
+    let round = |v: &f64| number(*v).parse::<f64>().expect("number prints a number");
+    Table {
+        index_1: t.index_1.iter().map(round).collect(),
+        index_2: t.index_2.iter().map(round).collect(),
+        values: t.values.iter().map(|r| r.iter().map(round).collect()).collect(),
+    }
+}
+
+/// The transition tables of the default arcs (worst over side states) `select` picks.
+fn default_transition_tables<'a>(
+    c: &'a CellCharacterization,
+    select: impl Fn(&TimingArc) -> bool + 'a,
+) -> impl Iterator<Item = &'a Table> + 'a {
+    c.arcs
+        .iter()
+        .filter(move |a| a.when.is_none() && select(a))
+        .flat_map(|a| [&a.rise_transition, &a.fall_transition])
+}
+
+/// `v` rounded down to the digits [`number`] prints, so a printed limit never exceeds the derived one.
+fn floor_significant(v: f64) -> f64 {
+    let scale = 10f64.powi(SIGNIFICANT_DIGITS - 1 - v.abs().log10().floor() as i32);
+    (v * scale).floor() / scale
+}
+
 fn delay_template(n1: usize, n2: usize) -> String {
     format!("delay_template_{n1}x{n2}")
 }
@@ -285,7 +352,7 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         writeln!(
             t,
             "            max_transition : {};\n{related}\n        }}",
-            number(SLEW_RANGE_NS.1)
+            number(input_max_transition_ns(c, &cap.pin))
         )?;
     }
     let (n1, n2) = (c.grid.slews_ns.len(), c.grid.loads_pf.len());
@@ -322,14 +389,16 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         }
         writeln!(
             t,
-            "            max_capacitance : {};",
-            number(*c.grid.loads_pf.last().expect("grid has loads"))
+            "            max_capacitance : {};\n            max_transition : {};",
+            number(max_capacitance_pf(c, &out.name)),
+            number(MAX_TRANSITION_NS)
         )?;
         writeln!(
             t,
             "            power_down_function : \"(!{} + {})\";\n{related}",
             s.power, s.ground
         )?;
+        // Per input: the default arc (worst over side states), then one arc per side state.
         for arc in c.arcs.iter().filter(|a| a.output == out.name) {
             writeln!(
                 t,
@@ -337,12 +406,19 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
                 arc.input
             )?;
             writeln!(t, "                timing_sense : \"{}\";\n                timing_type : \"combinational\";", arc.sense.liberty_name())?;
+            if let Some(side) = &arc.when {
+                writeln!(t, "                when : \"{}\";", state_condition(side))?;
+                writeln!(t, "                sdf_cond : \"{}\";", sdf_condition(side))?;
+            }
             let template = delay_template(n1, n2);
             write_table(t, "cell_rise", &template, &arc.cell_rise)?;
             write_table(t, "cell_fall", &template, &arc.cell_fall)?;
             write_table(t, "rise_transition", &template, &arc.rise_transition)?;
             write_table(t, "fall_transition", &template, &arc.fall_transition)?;
             writeln!(t, "            }}")?;
+            if arc.when.is_some() {
+                continue;
+            }
             writeln!(
                 t,
                 "            internal_power () {{\n                related_pin : \"{}\";",
