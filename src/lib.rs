@@ -11,6 +11,7 @@
 //! - [`charz`]: ngspice characterization and Liberty writing.
 //! - [`grade`]: the lab grader.
 //! - [`views`]: a cell's timing views (Liberty per corner, Verilog checks) and datasheet.
+//! - [`adderbench`]: the M2 adder bench (delay, power, PDP of our adders beside the kit's).
 pub mod charz;
 pub mod tech;
 pub mod tool;
@@ -23,3 +24,4 @@ pub mod routescript;
 pub mod signoff;
 pub mod grade;
 pub mod views;
+pub mod adderbench;

@@ -35,6 +35,8 @@ enum Command {
     Characterize(gatelabs::views::library::CharacterizeArgs),
     /// Write cells/<cell>/<cell>.md and .png from the characterized libraries.
     Datasheet(gatelabs::views::datasheet::DatasheetArgs),
+    /// The M2 adder bench: delay, power and PDP of cells (ours and the kit's) over VDD and temperature.
+    Adders(gatelabs::adderbench::AddersArgs),
 }
 
 fn main() -> ExitCode {
@@ -52,6 +54,7 @@ fn main() -> ExitCode {
         Command::Grade(args) => gatelabs::grade::run(&args),
         Command::Characterize(args) => gatelabs::views::library::run_command(&args),
         Command::Datasheet(args) => gatelabs::views::datasheet::run_command(&args),
+        Command::Adders(args) => gatelabs::adderbench::run_command(&args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,0 +1,377 @@
+//! The M2 adder bench: our adders beside the kit's, both extracted with parasitics, measured
+//! the way the seed paper measures at 0.18 um (worst-case delay, average power, PDP) over
+//! VDD 1.0-1.8 V and -40/27/125 C at tt, plus ss and ff at 1.8 V 27 C: `gatelabs adders`.
+//!
+//! Module map: [`cells`] (what is on the bench, built and extracted), [`pattern`] (every
+//! ordered pair of input vectors), [`deck`] (the ngspice deck), [`measure`] (delay, power and
+//! failures from the waveform), [`report`] (CSV and Markdown).
+//!
+//! One ngspice session per cell and sweep point, the points in parallel. Before the sweep,
+//! each cell's timestep is checked once at tt 1.8 V 27 C: halving it must change the worst
+//! delay by less than [`STEP_TOLERANCE`]; otherwise it is halved again.
+pub mod cells;
+pub mod deck;
+pub mod measure;
+pub mod pattern;
+pub mod report;
+
+use crate::charz::corner::{Corner, Process};
+use crate::charz::session;
+use anyhow::{Context, Result};
+use cells::{BenchCell, CellSource};
+use indicatif::{ProgressBar, ProgressStyle};
+use measure::{Expectation, Measured, Waveform};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::{Duration, Instant};
+
+/// One input vector per slot; a pin toggling every slot is a 50 MHz square wave.
+pub const SLOT_S: f64 = 10e-9;
+/// The largest transient step tried first.
+pub const FIRST_STEP_S: f64 = 20e-12;
+/// Halving the step must change the worst delay by less than this fraction.
+pub const STEP_TOLERANCE: f64 = 0.01;
+/// At most this many halvings in the timestep check.
+const MAX_HALVINGS: usize = 3;
+/// Supply voltages of the typical sweep.
+pub const SWEEP_VOLTS: [f64; 5] = [1.0, 1.2, 1.4, 1.6, 1.8];
+/// Limit for one ngspice session.
+const NGSPICE_LIMIT: Duration = Duration::from_secs(1200);
+
+/// One point of the sweep: a process corner, temperature and supply voltage.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SweepPoint {
+    pub corner: Corner,
+}
+
+impl SweepPoint {
+    pub fn new(process: Process, temperature_c: f64, supply_volts: f64) -> SweepPoint {
+        SweepPoint { corner: Corner { process, temperature_c, supply_volts } }
+    }
+
+    /// Kit-style name, e.g. `tt_n40C_1v00`.
+    pub fn name(&self) -> String {
+        self.corner.name()
+    }
+
+    /// The point where each cell's timestep is checked and the goals are read: tt 1.8 V 27 C.
+    pub fn reference() -> SweepPoint {
+        SweepPoint::new(Process::Tt, 27.0, 1.8)
+    }
+}
+
+/// The whole sweep: tt at every voltage and temperature, then ss and ff at 1.8 V 27 C.
+pub fn sweep_points() -> Vec<SweepPoint> {
+    let mut points: Vec<SweepPoint> = crate::charz::corner::TEMPERATURES_C
+        .iter()
+        .flat_map(|&t| SWEEP_VOLTS.iter().map(move |&v| SweepPoint::new(Process::Tt, t, v)))
+        .collect();
+    points.push(SweepPoint::new(Process::Ss, 27.0, 1.8));
+    points.push(SweepPoint::new(Process::Ff, 27.0, 1.8));
+    points
+}
+
+/// Pass, or fail with the reason.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Status {
+    Ok,
+    Fail(String),
+}
+
+/// One cell at one point.
+#[derive(Debug, Clone)]
+pub struct PointResult {
+    pub cell: String,
+    pub label: String,
+    pub kit: bool,
+    pub point: SweepPoint,
+    pub worst_delay_s: Option<f64>,
+    pub worst_arc: Option<String>,
+    pub average_power_w: Option<f64>,
+    pub status: Status,
+    pub seconds: f64,
+}
+
+impl PointResult {
+    /// Power-delay product, J.
+    pub fn pdp_j(&self) -> Option<f64> {
+        Some(self.worst_delay_s? * self.average_power_w?)
+    }
+
+    fn failed(source: &CellSource, point: SweepPoint, reason: String) -> PointResult {
+        PointResult {
+            cell: source.name(),
+            label: source.label(),
+            kit: source.is_kit(),
+            point,
+            worst_delay_s: None,
+            worst_arc: None,
+            average_power_w: None,
+            status: Status::Fail(reason),
+            seconds: 0.0,
+        }
+    }
+}
+
+/// The timestep check of one cell: each step tried with the worst delay it gave.
+#[derive(Debug, Clone)]
+pub struct StepCheck {
+    pub cell: String,
+    pub label: String,
+    pub tried: Vec<(f64, Option<f64>)>,
+    /// The step used for the sweep, when some halving changed the delay by less than the tolerance.
+    pub chosen_s: Option<f64>,
+    /// The relative change at the chosen step, or why there is none.
+    pub outcome: std::result::Result<f64, String>,
+}
+
+/// The per-slot levels of every input and output of `cell` over the whole pattern.
+pub fn expectation(cell: &BenchCell, vdd: f64) -> (Vec<(String, Vec<bool>)>, Expectation) {
+    let codes = pattern::every_ordered_pair(cell.inputs.len());
+    let n = cell.inputs.len();
+    let bit = |code: usize, i: usize| code >> (n - 1 - i) & 1 == 1;
+    let levels: Vec<(String, Vec<bool>)> = cell
+        .inputs
+        .iter()
+        .enumerate()
+        .map(|(i, pin)| (pin.clone(), codes.iter().map(|&c| bit(c, i)).collect()))
+        .collect();
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    let mut names = Vec::new();
+    for &code in &codes {
+        let mut slot: BTreeMap<String, bool> = BTreeMap::new();
+        for (i, pin) in cell.inputs.iter().enumerate() {
+            slot.insert(deck::pin_vector(pin), bit(code, i));
+        }
+        for (pin, of) in &cell.complements {
+            let i = cell.inputs.iter().position(|p| p == of).unwrap_or(0);
+            slot.insert(deck::pin_vector(pin), !bit(code, i));
+        }
+        inputs.push(slot);
+        outputs.push(
+            cell.outputs
+                .iter()
+                .map(|(pin, table)| (deck::pin_vector(pin), table[code]))
+                .collect(),
+        );
+        names.push(format!("{}={:0n$b}", cell.inputs.join(","), code));
+    }
+    let expect = Expectation {
+        slot_s: SLOT_S,
+        vdd,
+        supply_current: deck::SUPPLY_CURRENT.into(),
+        inputs,
+        outputs,
+        names,
+    };
+    (levels, expect)
+}
+
+/// Simulate `cell` at `point` with largest step `step_s` in `dir` and measure it.
+pub fn simulate(cell: &BenchCell, buffer: &str, point: SweepPoint, step_s: f64, dir: &Path) -> Result<Measured> {
+    let (levels, expect) = expectation(cell, point.corner.supply_volts);
+    let text = deck::render(cell, buffer, &point, &levels, SLOT_S, step_s)?;
+    let wave_path = dir.join(deck::WAVE_FILE);
+    let _ = std::fs::remove_file(&wave_path);
+    session::run(&text, dir, NGSPICE_LIMIT, 1)?;
+    let wave_text = std::fs::read_to_string(&wave_path).with_context(|| {
+        format!("ngspice wrote no waveform; see {}", dir.join("ngspice.log").display())
+    })?;
+    let wave = Waveform::parse(&wave_text, &wave_path)?;
+    // The waveform is large and fully summarized by the measurement.
+    std::fs::remove_file(&wave_path)?;
+    measure::measure(&wave, &expect)
+}
+
+/// Run `cell` at `point`: a FAIL result (never an error) when anything goes wrong.
+pub fn run_point(cell: &BenchCell, buffer: &str, point: SweepPoint, step_s: f64, work: &Path) -> PointResult {
+    let start = Instant::now();
+    let dir = work.join(&cell.subckt.name).join(point.name());
+    let mut result = PointResult::failed(&cell.source, point, String::new());
+    match simulate(cell, buffer, point, step_s, &dir) {
+        Ok(m) => {
+            result.worst_delay_s = m.worst_delay_s;
+            result.worst_arc = m.worst_arc;
+            result.average_power_w = Some(m.average_power_w);
+            result.status = match m.failures.first() {
+                None if m.worst_delay_s.is_some() => Status::Ok,
+                None => Status::Fail("no transition switched an output".into()),
+                Some(first) => Status::Fail(if m.failures.len() > 1 {
+                    format!("{first} (and {} more)", m.failures.len() - 1)
+                } else {
+                    first.clone()
+                }),
+            };
+        }
+        Err(e) => result.status = Status::Fail(format!("{e:#}")),
+    }
+    result.seconds = start.elapsed().as_secs_f64();
+    result
+}
+
+/// Halve the step from [`FIRST_STEP_S`] until the worst delay changes by less than the tolerance.
+pub fn check_step(cell: &BenchCell, buffer: &str, work: &Path) -> StepCheck {
+    let point = SweepPoint::reference();
+    let mut tried: Vec<(f64, Option<f64>)> = Vec::new();
+    let mut outcome = Err(String::new());
+    let mut chosen_s = None;
+    let mut step = FIRST_STEP_S;
+    for _ in 0..=MAX_HALVINGS {
+        let dir = work.join(&cell.subckt.name).join(format!("step_{:.3}ps", step * 1e12));
+        let delay = match simulate(cell, buffer, point, step, &dir) {
+            Ok(m) if m.failures.is_empty() => m.worst_delay_s,
+            Ok(m) => {
+                outcome = Err(format!("fails at step {:.3} ps: {}", step * 1e12, m.failures[0]));
+                tried.push((step, m.worst_delay_s));
+                break;
+            }
+            Err(e) => {
+                outcome = Err(format!("step {:.3} ps: {e:#}", step * 1e12));
+                tried.push((step, None));
+                break;
+            }
+        };
+        if let (Some((coarse, Some(before))), Some(now)) = (tried.last(), delay) {
+            let change = (before - now).abs() / now;
+            if change < STEP_TOLERANCE {
+                chosen_s = Some(*coarse);
+                outcome = Ok(change);
+                tried.push((step, delay));
+                break;
+            }
+            outcome = Err(format!("still {:.2} % after {} halvings", 100.0 * change, tried.len()));
+        }
+        tried.push((step, delay));
+        step /= 2.0;
+    }
+    StepCheck { cell: cell.source.name(), label: cell.source.label(), tried, chosen_s, outcome }
+}
+
+/// `gatelabs adders`.
+#[derive(Debug, Clone, clap::Args)]
+pub struct AddersArgs {
+    /// Cells: a folder or name under cells/ (ours) or a kit cell name (sky130_fd_sc_hd__fa_1)
+    pub cells: Vec<String>,
+    /// Only these points (kit-style names such as tt_027C_1v80); default: the whole sweep
+    #[arg(long, value_delimiter = ',')]
+    pub points: Vec<String>,
+    /// Folder for sweep.csv and the report's tables
+    #[arg(long, default_value = "docs/m2")]
+    pub out: PathBuf,
+    /// The Markdown report (none when empty)
+    #[arg(long, default_value = "docs/m2.md")]
+    pub report: PathBuf,
+    /// Build folder: built cells, extractions, decks and logs
+    #[arg(long, default_value = "build")]
+    pub build: PathBuf,
+    /// ngspice sessions at once
+    #[arg(long, default_value_t = 3)]
+    pub jobs: usize,
+}
+
+/// Prepare the cells, check each one's timestep, run every point, write the CSV and report.
+pub fn run_command(args: &AddersArgs) -> Result<()> {
+    let start = Instant::now();
+    let all = sweep_points();
+    let points: Vec<SweepPoint> = if args.points.is_empty() {
+        all
+    } else {
+        args.points
+            .iter()
+            .map(|n| {
+                all.iter().find(|p| p.name() == *n).copied().with_context(|| {
+                    format!("unknown point {n}; known: {}", all.iter().map(SweepPoint::name).collect::<Vec<_>>().join(", "))
+                })
+            })
+            .collect::<Result<_>>()?
+    };
+    let mut sources: Vec<CellSource> = args.cells.iter().map(|w| CellSource::parse(w)).collect();
+    // Kit cells first, each group in the order given.
+    sources.sort_by_key(|s| !s.is_kit());
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(args.jobs.max(1)).build()?;
+    let buffer = crate::signoff::kit::subckt(deck::BUFFER_CELL)?;
+    let work = args.build.join("adders/runs");
+    let (prepared, checks, results) = pool.install(|| {
+        let prepared: Vec<(CellSource, Result<BenchCell>)> = sources
+            .par_iter()
+            .map(|s| {
+                let r = cells::prepare(s, &args.build);
+                match &r {
+                    Ok(c) => eprintln!("prepared {} (build + extraction) in {:.1} s", c.source.label(), c.seconds),
+                    Err(e) => eprintln!("FAIL {}: {e:#}", s.label()),
+                }
+                (s.clone(), r)
+            })
+            .collect();
+        let ready: Vec<&BenchCell> = prepared.iter().filter_map(|(_, r)| r.as_ref().ok()).collect();
+        let checks: Vec<StepCheck> = ready
+            .par_iter()
+            .map(|c| {
+                let check = check_step(c, &buffer, &work);
+                eprintln!("{}", report::step_line(&check));
+                check
+            })
+            .collect();
+        let jobs: Vec<(&CellSource, Option<(&BenchCell, f64)>, SweepPoint)> = prepared
+            .iter()
+            .flat_map(|(s, r)| {
+                let step = r.as_ref().ok().and_then(|c| {
+                    checks.iter().find(|k| k.cell == c.source.name()).and_then(|k| k.chosen_s).map(|st| (c, st))
+                });
+                points.iter().map(move |p| (s, step, *p))
+            })
+            .collect();
+        let bar = ProgressBar::new(jobs.len() as u64);
+        bar.set_style(
+            ProgressStyle::with_template("{elapsed_precise} [{bar:30}] {pos}/{len} points {msg}")
+                .expect("valid progress template")
+                .progress_chars("=> "),
+        );
+        let results: Vec<PointResult> = jobs
+            .par_iter()
+            .map(|(source, ready, point)| {
+                let r = match ready {
+                    Some((cell, step)) => run_point(cell, &buffer, *point, *step, &work),
+                    None => {
+                        let why = prepared
+                            .iter()
+                            .find(|(s, _)| s == *source)
+                            .and_then(|(_, r)| r.as_ref().err().map(|e| format!("not prepared: {e:#}")))
+                            .unwrap_or_else(|| "no converged timestep (see the timestep check)".into());
+                        PointResult::failed(source, *point, why)
+                    }
+                };
+                bar.suspend(|| eprintln!("{}", report::point_line(&r)));
+                bar.inc(1);
+                r
+            })
+            .collect();
+        bar.finish_and_clear();
+        (prepared, checks, results)
+    });
+    let areas: Vec<(String, f64)> = prepared
+        .iter()
+        .filter_map(|(_, r)| r.as_ref().ok().map(|c| (c.source.name(), c.area_um2)))
+        .collect();
+    std::fs::create_dir_all(&args.out)?;
+    let csv = args.out.join("sweep.csv");
+    std::fs::write(&csv, report::csv(&results))?;
+    eprintln!("wrote {}", csv.display());
+    if !args.report.as_os_str().is_empty() {
+        let text = report::markdown(&sources, &results, &checks, &areas, &args.out, &args.report)?;
+        std::fs::write(&args.report, text)?;
+        eprintln!("wrote {}", args.report.display());
+    }
+    let failed = results.iter().filter(|r| r.status != Status::Ok).count();
+    eprintln!(
+        "{} points ({} FAIL) of {} cells in {:.1} s wall with {} jobs",
+        results.len(),
+        failed,
+        sources.len(),
+        start.elapsed().as_secs_f64(),
+        args.jobs
+    );
+    Ok(())
+}
