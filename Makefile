@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
 GATELABS := target/release/gatelabs
 
-.PHONY: all install cells check test temps bench block
+.PHONY: all install cells check test temps bench block adders
 all: install cells check
 
 install:
@@ -29,3 +29,11 @@ bench: $(GATELABS)
 
 block: cells
 	@bash blocks/allcells/run.sh
+
+# The M2 adder bench: kit cells read from the kit GDS, ours from cells/ (those present).
+KIT_ADDERS := $(addprefix sky130_fd_sc_hd__,fa_1 fa_2 ha_1 xor2_1 xnor2_1)
+M2_CELLS := $(notdir $(wildcard $(addprefix cells/,fa16_1 fa28_1 fa28_2 ha_1 xnx8_1 xnx2_1 cplsum_1 tgmaj_1)))
+ADDERS_JOBS ?= 3
+adders: install
+	@$(GATELABS) adders $(KIT_ADDERS) $(M2_CELLS) --jobs $(ADDERS_JOBS) --out docs/m2 --report docs/m2.md
+	@.venv/bin/python scripts/adders/plot.py docs/m2/sweep.csv docs/m2

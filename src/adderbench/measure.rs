@@ -120,7 +120,9 @@ pub struct Expectation {
     /// Vector of the waveform with the cell supply's current (ngspice sign: negative when
     /// the source delivers).
     pub supply_current: String,
-    /// Per slot: the level of every cell input pin (vector name -> level).
+    /// The waveform vector of a cell pin.
+    pub vector_of: fn(&str) -> String,
+    /// Per slot: the level of every cell input pin (pin name -> level).
     pub inputs: Vec<BTreeMap<String, bool>>,
     /// Per slot: the level every cell output pin must settle to.
     pub outputs: Vec<BTreeMap<String, bool>>,
@@ -168,7 +170,7 @@ pub fn measure(wave: &Waveform, expect: &Expectation) -> Result<Measured> {
                 if expect.inputs[k - 1].get(pin) == Some(&level) {
                     continue;
                 }
-                match wave.last_crossing(wave.column(pin)?, mid, level, from, to) {
+                match wave.last_crossing(wave.column(&(expect.vector_of)(pin))?, mid, level, from, to) {
                     Some(t) if earliest_input.is_none_or(|(e, _)| t < e) => earliest_input = Some((t, pin)),
                     Some(_) => {}
                     None => failures.push(format!("{transition}: input pin {pin} did not switch")),
@@ -176,7 +178,7 @@ pub fn measure(wave: &Waveform, expect: &Expectation) -> Result<Measured> {
             }
         }
         for (pin, &level) in &expect.outputs[k] {
-            let values = wave.column(pin)?;
+            let values = wave.column(&(expect.vector_of)(pin))?;
             let switches = k > 0 && expect.outputs[k - 1].get(pin) != Some(&level);
             if switches {
                 let out = wave.last_crossing(values, mid, level, from, to);
@@ -259,8 +261,9 @@ mod tests {
             slot_s: T,
             vdd: VDD,
             supply_current: "i(vdut)".into(),
-            inputs: vec![map("a", false), map("a", true), map("a", false)],
-            outputs: vec![map("y", true), map("y", false), map("y", true)],
+            vector_of: |p| p.to_lowercase(),
+            inputs: vec![map("A", false), map("A", true), map("A", false)],
+            outputs: vec![map("Y", true), map("Y", false), map("Y", true)],
             names: vec!["A=0".into(), "A=1".into(), "A=0".into()],
         }
     }
@@ -281,7 +284,7 @@ mod tests {
     fn an_output_that_never_switches_fails_with_reasons() {
         let m = measure(&wave(false, 1e-6), &expectation()).unwrap();
         assert!(m.worst_delay_s.is_none());
-        assert!(m.failures.iter().any(|f| f.contains("transition 1") && f.contains("y did not fall")));
+        assert!(m.failures.iter().any(|f| f.contains("transition 1") && f.contains("Y did not fall")));
         assert!(m.failures.iter().any(|f| f.contains("expected 0")));
     }
 

@@ -143,17 +143,17 @@ pub fn expectation(cell: &BenchCell, vdd: f64) -> (Vec<(String, Vec<bool>)>, Exp
     for &code in &codes {
         let mut slot: BTreeMap<String, bool> = BTreeMap::new();
         for (i, pin) in cell.inputs.iter().enumerate() {
-            slot.insert(deck::pin_vector(pin), bit(code, i));
+            slot.insert(pin.clone(), bit(code, i));
         }
         for (pin, of) in &cell.complements {
             let i = cell.inputs.iter().position(|p| p == of).unwrap_or(0);
-            slot.insert(deck::pin_vector(pin), !bit(code, i));
+            slot.insert(pin.clone(), !bit(code, i));
         }
         inputs.push(slot);
         outputs.push(
             cell.outputs
                 .iter()
-                .map(|(pin, table)| (deck::pin_vector(pin), table[code]))
+                .map(|(pin, table)| (pin.clone(), table[code]))
                 .collect(),
         );
         names.push(format!("{}={:0n$b}", cell.inputs.join(","), code));
@@ -162,6 +162,7 @@ pub fn expectation(cell: &BenchCell, vdd: f64) -> (Vec<(String, Vec<bool>)>, Exp
         slot_s: SLOT_S,
         vdd,
         supply_current: deck::SUPPLY_CURRENT.into(),
+        vector_of: deck::pin_vector,
         inputs,
         outputs,
         names,
