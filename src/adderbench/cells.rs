@@ -7,10 +7,10 @@
 //! LEF and the kit Liberty's `area`.
 use crate::build::CellSources;
 use crate::charz::function::{all_states, Expr};
-use crate::charz::liberty_reader::Group;
 use crate::charz::netlist::Subckt;
 use crate::signoff::{self, kit};
 use crate::views::cell::{canonical_netlist, lef_size, CellView};
+use crate::views::datasheet::read_cell;
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 use std::time::Duration;
@@ -168,10 +168,7 @@ pub fn kit_liberty() -> PathBuf {
 /// Inputs (Liberty order), outputs with truth tables, and area of kit cell `name`.
 pub fn kit_logic(name: &str) -> Result<CellLogic> {
     let path = kit_liberty();
-    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-    let block = cell_block(&text, name).with_context(|| format!("{}: no cell (\"{name}\")", path.display()))?;
-    let library = Group::parse(&format!("library (kit) {{\n{block}\n}}\n"))
-        .with_context(|| format!("parsing cell {name} of {}", path.display()))?;
+    let library = read_cell(&path, name)?;
     let cell = library.named("cell", name).next().context("cell group lost")?;
     let area: f64 = cell
         .attribute("area")
@@ -201,26 +198,6 @@ pub fn kit_logic(name: &str) -> Result<CellLogic> {
         .map(|(pin, f)| Ok((pin, states.iter().map(|s| f.eval(s)).collect::<Result<Vec<bool>>>()?)))
         .collect::<Result<_>>()?;
     Ok(CellLogic { inputs, complements: Vec::new(), outputs, area_um2: area })
-}
-
-/// The text of `cell ("name") { ... }` in Liberty text.
-fn cell_block<'a>(text: &'a str, name: &str) -> Option<&'a str> {
-    let start = text.find(&format!("cell (\"{name}\")"))?;
-    let open = start + text[start..].find('{')?;
-    let mut depth = 0usize;
-    for (i, c) in text[open..].char_indices() {
-        match c {
-            '{' => depth += 1,
-            '}' => {
-                depth -= 1;
-                if depth == 0 {
-                    return Some(&text[start..open + i + 1]);
-                }
-            }
-            _ => {}
-        }
-    }
-    None
 }
 
 #[cfg(test)]

@@ -126,7 +126,7 @@ pub struct Expectation {
     pub inputs: Vec<BTreeMap<String, bool>>,
     /// Per slot: the level every cell output pin must settle to.
     pub outputs: Vec<BTreeMap<String, bool>>,
-    /// Per slot: a short name of the vector for messages, e.g. `A,B,CIN=011`.
+    /// Per slot: a short name of the vector for messages, e.g. `A/B/CIN=011`.
     pub names: Vec<String>,
 }
 

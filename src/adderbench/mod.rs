@@ -156,7 +156,7 @@ pub fn expectation(cell: &BenchCell, vdd: f64) -> (Vec<(String, Vec<bool>)>, Exp
                 .map(|(pin, table)| (pin.clone(), table[code]))
                 .collect(),
         );
-        names.push(format!("{}={:0n$b}", cell.inputs.join(","), code));
+        names.push(format!("{}={:0n$b}", cell.inputs.join("/"), code));
     }
     let expect = Expectation {
         slot_s: SLOT_S,
@@ -250,6 +250,13 @@ pub fn check_step(cell: &BenchCell, buffer: &str, work: &Path) -> StepCheck {
     StepCheck { cell: cell.source.name(), label: cell.source.label(), tried, chosen_s, outcome }
 }
 
+/// What one cell went through: its area when prepared, its timestep check, every point.
+struct CellRun {
+    area_um2: Option<f64>,
+    check: Option<StepCheck>,
+    results: Vec<PointResult>,
+}
+
 /// `gatelabs adders`.
 #[derive(Debug, Clone, clap::Args)]
 pub struct AddersArgs {
@@ -294,68 +301,58 @@ pub fn run_command(args: &AddersArgs) -> Result<()> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(args.jobs.max(1)).build()?;
     let buffer = crate::signoff::kit::subckt(deck::BUFFER_CELL)?;
     let work = args.build.join("adders/runs");
-    let (prepared, checks, results) = pool.install(|| {
-        let prepared: Vec<(CellSource, Result<BenchCell>)> = sources
+    let bar = ProgressBar::new((sources.len() * points.len()) as u64);
+    bar.set_style(
+        ProgressStyle::with_template("{elapsed_precise} [{bar:30}] {pos}/{len} points {msg}")
+            .expect("valid progress template")
+            .progress_chars("=> "),
+    );
+    let say = |line: String| bar.suspend(|| eprintln!("{line}"));
+    // Each cell goes through preparation, its timestep check and its points on its own, so
+    // a slow cell's check does not hold the others' points back.
+    let per_cell: Vec<CellRun> = pool.install(|| {
+        sources
             .par_iter()
-            .map(|s| {
-                let r = cells::prepare(s, &args.build);
-                match &r {
-                    Ok(c) => eprintln!("prepared {} (build + extraction) in {:.1} s", c.source.label(), c.seconds),
-                    Err(e) => eprintln!("FAIL {}: {e:#}", s.label()),
-                }
-                (s.clone(), r)
-            })
-            .collect();
-        let ready: Vec<&BenchCell> = prepared.iter().filter_map(|(_, r)| r.as_ref().ok()).collect();
-        let checks: Vec<StepCheck> = ready
-            .par_iter()
-            .map(|c| {
-                let check = check_step(c, &buffer, &work);
-                eprintln!("{}", report::step_line(&check));
-                check
-            })
-            .collect();
-        let jobs: Vec<(&CellSource, Option<(&BenchCell, f64)>, SweepPoint)> = prepared
-            .iter()
-            .flat_map(|(s, r)| {
-                let step = r.as_ref().ok().and_then(|c| {
-                    checks.iter().find(|k| k.cell == c.source.name()).and_then(|k| k.chosen_s).map(|st| (c, st))
-                });
-                points.iter().map(move |p| (s, step, *p))
-            })
-            .collect();
-        let bar = ProgressBar::new(jobs.len() as u64);
-        bar.set_style(
-            ProgressStyle::with_template("{elapsed_precise} [{bar:30}] {pos}/{len} points {msg}")
-                .expect("valid progress template")
-                .progress_chars("=> "),
-        );
-        let results: Vec<PointResult> = jobs
-            .par_iter()
-            .map(|(source, ready, point)| {
-                let r = match ready {
-                    Some((cell, step)) => run_point(cell, &buffer, *point, *step, &work),
-                    None => {
-                        let why = prepared
-                            .iter()
-                            .find(|(s, _)| s == *source)
-                            .and_then(|(_, r)| r.as_ref().err().map(|e| format!("not prepared: {e:#}")))
-                            .unwrap_or_else(|| "no converged timestep (see the timestep check)".into());
-                        PointResult::failed(source, *point, why)
+            .map(|source| {
+                let fail_all = |why: String| -> Vec<PointResult> {
+                    bar.inc(points.len() as u64);
+                    points.iter().map(|p| PointResult::failed(source, *p, why.clone())).collect()
+                };
+                let cell = match cells::prepare(source, &args.build) {
+                    Ok(c) => c,
+                    Err(e) => {
+                        say(format!("FAIL {}: {e:#}", source.label()));
+                        let results = fail_all(format!("not prepared: {e:#}"));
+                        return CellRun { area_um2: None, check: None, results };
                     }
                 };
-                bar.suspend(|| eprintln!("{}", report::point_line(&r)));
-                bar.inc(1);
-                r
+                say(format!("prepared {} (build + extraction) in {:.1} s", source.label(), cell.seconds));
+                let check = check_step(&cell, &buffer, &work);
+                say(report::step_line(&check));
+                let results = match check.chosen_s {
+                    None => fail_all("no converged timestep (see the timestep check)".into()),
+                    Some(step) => points
+                        .par_iter()
+                        .map(|p| {
+                            let r = run_point(&cell, &buffer, *p, step, &work);
+                            say(report::point_line(&r));
+                            bar.inc(1);
+                            r
+                        })
+                        .collect(),
+                };
+                CellRun { area_um2: Some(cell.area_um2), check: Some(check), results }
             })
-            .collect();
-        bar.finish_and_clear();
-        (prepared, checks, results)
+            .collect()
     });
-    let areas: Vec<(String, f64)> = prepared
+    bar.finish_and_clear();
+    let areas: Vec<(String, f64)> = sources
         .iter()
-        .filter_map(|(_, r)| r.as_ref().ok().map(|c| (c.source.name(), c.area_um2)))
+        .zip(&per_cell)
+        .filter_map(|(s, run)| run.area_um2.map(|a| (s.name(), a)))
         .collect();
+    let checks: Vec<StepCheck> = per_cell.iter().filter_map(|r| r.check.clone()).collect();
+    let results: Vec<PointResult> = per_cell.into_iter().flat_map(|r| r.results).collect();
     std::fs::create_dir_all(&args.out)?;
     let csv = args.out.join("sweep.csv");
     std::fs::write(&csv, report::csv(&results))?;

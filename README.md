@@ -22,7 +22,8 @@ each) and about 5 minutes on eight.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmark), `make block` (the OpenROAD block), `make temps` (Liberty for
-every corner).
+every corner), `make adders` (the M2 adder bench: our adders beside the kit's, extracted, over
+VDD and temperature; writes `docs/m2.md`, `docs/m2/sweep.csv` and plots).
 
 ## For course staff: the M1 labs
 
@@ -61,7 +62,7 @@ submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
   on the extracted netlists; `make temps` regenerates all nine corners.
 - `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
   cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`).
-- `docs/`: measurements (`m1.md`) and benchmark reports (`bench/`).
+- `docs/`: measurements (`m1.md`, `m2.md` with `m2/`) and benchmark reports (`bench/`).
 
 ## The template
 
