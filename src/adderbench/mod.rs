@@ -222,7 +222,12 @@ pub fn check_step(cell: &BenchCell, buffer: &str, work: &Path) -> StepCheck {
     for _ in 0..=MAX_HALVINGS {
         let dir = work.join(&cell.subckt.name).join(format!("step_{:.3}ps", step * 1e12));
         let delay = match simulate(cell, buffer, point, step, &dir) {
-            Ok(m) if m.failures.is_empty() => m.worst_delay_s,
+            Ok(m) if m.failures.is_empty() && m.worst_delay_s.is_some() => m.worst_delay_s,
+            Ok(m) if m.failures.is_empty() => {
+                outcome = Err("no transition switched an output".into());
+                tried.push((step, None));
+                break;
+            }
             Ok(m) => {
                 outcome = Err(format!("fails at step {:.3} ps: {}", step * 1e12, m.failures[0]));
                 tried.push((step, m.worst_delay_s));
@@ -252,7 +257,7 @@ pub fn check_step(cell: &BenchCell, buffer: &str, work: &Path) -> StepCheck {
 
 /// What one cell went through: its area when prepared, its timestep check, every point.
 struct CellRun {
-    area_um2: Option<f64>,
+    size: Option<report::CellSize>,
     check: Option<StepCheck>,
     results: Vec<PointResult>,
 }
@@ -323,7 +328,7 @@ pub fn run_command(args: &AddersArgs) -> Result<()> {
                     Err(e) => {
                         say(format!("FAIL {}: {e:#}", source.label()));
                         let results = fail_all(format!("not prepared: {e:#}"));
-                        return CellRun { area_um2: None, check: None, results };
+                        return CellRun { size: None, check: None, results };
                     }
                 };
                 say(format!("prepared {} (build + extraction) in {:.1} s", source.label(), cell.seconds));
@@ -341,16 +346,17 @@ pub fn run_command(args: &AddersArgs) -> Result<()> {
                         })
                         .collect(),
                 };
-                CellRun { area_um2: Some(cell.area_um2), check: Some(check), results }
+                let size = report::CellSize {
+                    cell: source.name(),
+                    area_um2: cell.area_um2,
+                    devices: cell.subckt.fets.len(),
+                };
+                CellRun { size: Some(size), check: Some(check), results }
             })
             .collect()
     });
     bar.finish_and_clear();
-    let areas: Vec<(String, f64)> = sources
-        .iter()
-        .zip(&per_cell)
-        .filter_map(|(s, run)| run.area_um2.map(|a| (s.name(), a)))
-        .collect();
+    let sizes: Vec<report::CellSize> = per_cell.iter().filter_map(|r| r.size.clone()).collect();
     let checks: Vec<StepCheck> = per_cell.iter().filter_map(|r| r.check.clone()).collect();
     let results: Vec<PointResult> = per_cell.into_iter().flat_map(|r| r.results).collect();
     std::fs::create_dir_all(&args.out)?;
@@ -358,7 +364,7 @@ pub fn run_command(args: &AddersArgs) -> Result<()> {
     std::fs::write(&csv, report::csv(&results))?;
     eprintln!("wrote {}", csv.display());
     if !args.report.as_os_str().is_empty() {
-        let text = report::markdown(&sources, &results, &checks, &areas, &args.out, &args.report)?;
+        let text = report::markdown(&sources, &results, &checks, &sizes, &args.out, &args.report)?;
         std::fs::write(&args.report, text)?;
         eprintln!("wrote {}", args.report.display());
     }

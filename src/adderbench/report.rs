@@ -11,6 +11,14 @@ use std::path::Path;
 /// The CSV header, exactly as the issue names the columns.
 pub const CSV_HEADER: &str = "cell,corner,temp_c,vdd,worst_delay_ps,avg_power_uw,pdp_fj,status";
 
+/// A prepared cell's size: area and transistor count of its extracted netlist.
+#[derive(Debug, Clone)]
+pub struct CellSize {
+    pub cell: String,
+    pub area_um2: f64,
+    pub devices: usize,
+}
+
 /// `v` with four significant digits (reports are compared as text, so digits must be stable).
 pub fn sig4(v: f64) -> String {
     if v == 0.0 || !v.is_finite() {
@@ -145,7 +153,7 @@ pub fn markdown(
     sources: &[CellSource],
     results: &[PointResult],
     checks: &[StepCheck],
-    areas: &[(String, f64)],
+    sizes: &[CellSize],
     out: &Path,
     report: &Path,
 ) -> Result<String> {
@@ -173,7 +181,8 @@ pub fn markdown(
     writeln!(t, "| goal | measured | met |\n|---|---|---|")?;
     let find = |cell: &str| results.iter().find(|r| r.cell == cell && r.point == reference);
     let kit = find("sky130_fd_sc_hd__fa_1");
-    let area = |cell: &str| areas.iter().find(|(c, _)| c == cell).map(|(_, a)| *a);
+    let size = |cell: &str| sizes.iter().find(|z| z.cell == cell);
+    let area = |cell: &str| size(cell).map(|z| z.area_um2);
     let all_ok = |cell: &str| results.iter().filter(|r| r.cell == cell).all(|r| r.status == Status::Ok);
     let fa16 = find("gatelabs__fa16_1");
     let (measured, met) = match (fa16.and_then(PointResult::pdp_j), kit.and_then(PointResult::pdp_j)) {
@@ -236,10 +245,27 @@ pub fn markdown(
         }
         writeln!(t)?;
     }
-    writeln!(t, "## Area (um^2)\n")?;
-    writeln!(t, "| {} |\n|{}", cells.iter().map(|(_, l)| l.as_str()).collect::<Vec<_>>().join(" | "), "---|".repeat(cells.len()))?;
-    writeln!(t, "| {} |\n", cells.iter().map(|(c, _)| area(c).map_or("-".into(), sig4)).collect::<Vec<_>>().join(" | "))?;
-
+    writeln!(t, "## At tt 1.8 V 27 C, with area and transistor count\n")?;
+    writeln!(t, "| cell | power (uW) | worst delay (ps) | PDP (fJ) | area (um^2) | transistors | status |\n|---|---|---|---|---|---|---|")?;
+    for (cell, label) in &cells {
+        let r = find(cell);
+        writeln!(
+            t,
+            "| {label} | {} | {} | {} | {} | {} | {} |",
+            opt(r.and_then(|r| r.average_power_w), 1e6),
+            opt(r.and_then(|r| r.worst_delay_s), 1e12),
+            opt(r.and_then(PointResult::pdp_j), 1e15),
+            area(cell).map_or("-".into(), sig4),
+            size(cell).map_or("-".into(), |z| z.devices.to_string()),
+            r.map_or("-", |r| if r.status == Status::Ok { "ok" } else { "FAIL" }),
+        )?;
+    }
+    writeln!(t, "\nBeside it, as context only, the seed's Table 1: **0.18 um CMOS, HSPICE**, 1.8 V, 50 MHz, room temperature (seed 000). Not SKY130 and not comparable number for number: another process, simulator and testbench sizing.\n")?;
+    writeln!(t, "| adder (seed 000, 0.18 um HSPICE) | power (uW) | delay (ps) | PDP (fJ) | transistors |\n|---|---|---|---|---|")?;
+    for (name, p, d, pdp, n) in SEED_TABLE_1 {
+        writeln!(t, "| {name} | {p} | {d} | {pdp} | {n} |")?;
+    }
+    writeln!(t)?;
     writeln!(t, "## Worst transitions at tt 1.8 V 27 C\n")?;
     for (cell, label) in &cells {
         if let Some(arc) = find(cell).and_then(|r| r.worst_arc.as_ref()) {
@@ -263,12 +289,6 @@ pub fn markdown(
         let name = super::SweepPoint::new(Process::Tt, temp, 1.8).name();
         let tag = name.split('_').nth(1).unwrap_or_default();
         writeln!(t, "![delay, power and PDP against VDD at {temp} C]({link}/vdd_{tag}.png)\n")?;
-    }
-    writeln!(t, "## Context only: the seed's Table 1 (0.18 um CMOS, HSPICE, 1.8 V, 50 MHz)\n")?;
-    writeln!(t, "Not SKY130 and not comparable number for number: a different process, simulator and testbench sizing. Shown beside the SKY130 numbers at tt 1.8 V 27 C above.\n")?;
-    writeln!(t, "| adder (seed 000) | power (uW) | delay (ps) | PDP (fJ) | devices |\n|---|---|---|---|---|")?;
-    for (name, p, d, pdp, n) in SEED_TABLE_1 {
-        writeln!(t, "| {name} | {p} | {d} | {pdp} | {n} |")?;
     }
     Ok(t)
 }
