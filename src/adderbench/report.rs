@@ -148,6 +148,9 @@ const SEED_TABLE_1: [(&str, f64, f64, f64, u32); 4] = [
     ("proposed DCVSL-CPL-TG (our fa16_1)", 14.6, 426.0, 6.22, 16),
 ];
 
+/// A quantity read off a result, in SI units.
+type Metric = fn(&PointResult) -> Option<f64>;
+
 /// The report. `out` holds the plots; `report` is where the text goes (for relative links).
 pub fn markdown(
     sources: &[CellSource],
@@ -218,7 +221,7 @@ pub fn markdown(
             points.push(r.point);
         }
     }
-    let metrics: [(&str, fn(&PointResult) -> Option<f64>, f64); 3] = [
+    let metrics: [(&str, Metric, f64); 3] = [
         ("Worst-case delay (ps)", |r| r.worst_delay_s, 1e12),
         ("Average power (uW)", |r| r.average_power_w, 1e6),
         ("PDP (fJ)", PointResult::pdp_j, 1e15),
