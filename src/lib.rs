@@ -12,6 +12,7 @@
 //! - [`charz`]: ngspice characterization and Liberty writing.
 //! - [`grade`]: the lab grader.
 //! - [`views`]: a cell's timing views (Liberty per corner, Verilog checks) and datasheet.
+//! - [`adderbench`]: the M2 adder bench (delay, power, PDP of our adders beside the kit's).
 pub mod charz;
 pub mod models;
 pub mod tech;
@@ -25,3 +26,4 @@ pub mod routescript;
 pub mod signoff;
 pub mod grade;
 pub mod views;
+pub mod adderbench;
