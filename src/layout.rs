@@ -92,18 +92,18 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         let row_origin = if row.dir > 0 { 0 } else { 2 * tech::unithd().height };
         let place = |rect: Rect| if row.dir > 0 { rect } else { rect.mirror_y(row_origin) };
         let local = tech::unithd().rows[0];
-        let n_strip = strips.iter().filter(|s| s.device.is_n()).max_by_key(|s| s.w);
-        let p_strip = strips.iter().filter(|s| !s.device.is_n()).max_by_key(|s| s.w);
-        let ndiff_top = n_strip.map(|s| local.ndiff_base + s.w).unwrap_or(local.ndiff_base);
-        let pdiff_bottom = p_strip.map(|s| local.pdiff_base - s.w).unwrap_or(local.pdiff_base);
+        let n_strip = strips.iter().filter(|s| s.device.is_n()).max_by_key(|s| s.max_w());
+        let p_strip = strips.iter().filter(|s| !s.device.is_n()).max_by_key(|s| s.max_w());
+        let ndiff_top = n_strip.map(|s| local.ndiff_base + s.max_w()).unwrap_or(local.ndiff_base);
+        let pdiff_bottom = p_strip.map(|s| local.pdiff_base - s.max_w()).unwrap_or(local.pdiff_base);
         if let Some(s) = n_strip {
             if ndiff_top > local.ndiff_limit {
-                return Err(fail(s.line, format!("n width {} um exceeds the row's {} um", s.w as f64 / 1e3, (local.ndiff_limit - local.ndiff_base) as f64 / 1e3)));
+                return Err(fail(s.line, format!("n width {} um exceeds the row's {} um", s.max_w() as f64 / 1e3, (local.ndiff_limit - local.ndiff_base) as f64 / 1e3)));
             }
         }
         if let Some(s) = p_strip {
             if pdiff_bottom < local.pdiff_limit {
-                return Err(fail(s.line, format!("p width {} um exceeds the row's {} um", s.w as f64 / 1e3, (local.pdiff_base - local.pdiff_limit) as f64 / 1e3)));
+                return Err(fail(s.line, format!("p width {} um exceeds the row's {} um", s.max_w() as f64 / 1e3, (local.pdiff_base - local.pdiff_limit) as f64 / 1e3)));
             }
         }
         // Gate contacts sit in one band between the strips (licon.14 keeps them off diffusion).
@@ -120,7 +120,8 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
 
         for strip in &strips {
             let is_n = strip.device.is_n();
-            let (d0, d1) = if is_n { (local.ndiff_base, local.ndiff_base + strip.w) } else { (local.pdiff_base - strip.w, local.pdiff_base) };
+            // Diffusion from the rail-side base to a device width.
+            let span = |w: i64| if is_n { (local.ndiff_base, local.ndiff_base + w) } else { (local.pdiff_base - w, local.pdiff_base) };
             // Diffusion runs of consecutive nodes.
             let mut i = 0;
             while i < strip.diff.len() {
@@ -134,13 +135,17 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
                 }
                 let x0 = grid::column_x(2 * start) - licon_half - r.diff_encl_licon_end;
                 let x1 = grid::column_x(2 * i) + licon_half + r.diff_encl_licon_end;
-                shapes.push(Shape { layer: Layer::Diff, rect: place(Rect::new(x0, d0, x1, d1)), net: None });
+                for rect in run_diffusion(strip, start, i, x0, x1) {
+                    let (y0, y1) = span(rect.1);
+                    shapes.push(Shape { layer: Layer::Diff, rect: place(Rect::new(rect.0 .0, y0, rect.0 .1, y1)), net: None });
+                }
                 i += 1;
             }
             // Contacts: as many licons as fit, stacked from the rail side, clear of the pad band.
             for (k, node) in strip.diff.iter().enumerate() {
                 let DiffNode::Contacted(net) = node else { continue };
                 let x = grid::column_x(2 * k);
+                let (d0, d1) = span(strip.contact_w(k));
                 let mut licons = Vec::new();
                 if is_n {
                     let mut y0 = r.li_space + tech::unithd().li_rail_half + r.li_encl_licon_end;
@@ -267,6 +272,27 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
     }
     pins.extend(["VPB".to_string(), "VNB".to_string()]);
     Ok(Layout { name: cell.name.clone(), template, width, shapes, labels, pins, xs, ys, terminals })
+}
+
+/// The diffusion of one run (diffusion positions `start..=end`, x from `x0` to `x1`) as
+/// ((x0, x1), width) pieces: the whole run at its narrowest device, and each wider device
+/// widened for poly.7 past its gate (to the run's end where a shorter stub would be
+/// narrower than difftap.1).
+fn run_diffusion(strip: &crate::symbolic::Strip, start: usize, end: usize, x0: i64, x1: i64) -> Vec<((i64, i64), i64)> {
+    let r = RULES;
+    let gates: Vec<usize> = (start..end).filter(|&g| strip.gates[g].is_some()).collect();
+    let narrow = gates.iter().map(|&g| strip.gate_w[g]).min().unwrap_or(strip.w);
+    let mut pieces = vec![((x0, x1), narrow)];
+    for &g in &gates {
+        if strip.gate_w[g] > narrow {
+            let x = grid::column_x(2 * g + 1);
+            let reach = strip.l / 2 + r.diff_past_gate;
+            let lo = if x - reach - x0 < r.diff_width { x0 } else { x - reach };
+            let hi = if x1 - (x + reach) < r.diff_width { x1 } else { x + reach };
+            pieces.push(((lo, hi), strip.gate_w[g]));
+        }
+    }
+    pieces
 }
 
 fn gate_pad_row(shapes: &[Shape], licon: &Shape) -> bool {
@@ -448,5 +474,37 @@ mod tests {
                 assert_eq!(v % 5, 0, "{s:?}");
             }
         }
+    }
+
+    fn diffusion(l: &Layout) -> Vec<Rect> {
+        l.shapes.iter().filter(|s| s.layer == Layer::Diff).map(|s| s.rect).collect()
+    }
+
+    #[test]
+    fn a_wider_device_widens_the_diffusion_beside_its_gate_only() {
+        let c = symbolic::parse("cell gatelabs__x\npins A B Y\nstrip n w=0.42 : Y A@0.64 VGND B Y\nstrip p w=0.64 : Y A VPWR B Y\n", Path::new("w.sym")).unwrap();
+        let l = generate(&c).unwrap();
+        let base = tech::unithd().rows[0].ndiff_base;
+        let n: Vec<Rect> = diffusion(&l).into_iter().filter(|r| r.y0 == base).collect();
+        // The run at 0.42 and the A device's piece at 0.64, from the run's left end to
+        // poly.7 past the gate (x 0.52 + 0.075 + 0.25).
+        assert!(n.contains(&Rect::new(135, base, 1385, base + 420)), "{n:?}");
+        assert!(n.contains(&Rect::new(135, base, 845, base + 640)), "{n:?}");
+        // The gate-contact band clears the widest device.
+        let pad = l.shapes.iter().find(|s| s.layer == Layer::Licon1 && s.net.as_deref() == Some("A") && s.rect.y0 > base + 640).unwrap();
+        assert!(pad.rect.y0 - (base + 640) >= RULES.poly_licon_diff_space);
+        // Contacts on the shared VGND node fit the narrower B device.
+        let vgnd_top = l.shapes.iter().filter(|s| s.layer == Layer::Licon1 && s.net.as_deref() == Some("VGND")).map(|s| s.rect.y1).max().unwrap();
+        assert!(vgnd_top + RULES.diff_encl_licon <= base + 420);
+    }
+
+    #[test]
+    fn an_x2_device_is_two_fingers_sharing_the_source() {
+        let c = symbolic::parse("cell gatelabs__x\npins A Y\nstrip n w=0.60 : Y A VGND A Y\nstrip p w=0.64 : Y A VPWR A Y\n", Path::new("x2.sym")).unwrap();
+        let l = generate(&c).unwrap();
+        assert_eq!(l.terminals["Y"].len(), 4, "each finger's drain is a terminal to join");
+        let polys = l.shapes.iter().filter(|s| s.layer == Layer::Poly && s.net.as_deref() == Some("A") && s.rect.y1 - s.rect.y0 > 1000).count();
+        assert_eq!(polys, 2);
+        assert_eq!(c.devices().iter().map(|d| d.fingers).collect::<Vec<_>>(), [2, 2]);
     }
 }

@@ -9,12 +9,17 @@
 //! # strip <n|p|n.lvt> w=<um> [l=<um>] [row=<k>] : <tokens>
 //! strip n w=0.42 : A EN Y
 //! strip p w=0.64 : . .  Y EN_B A
+//! strip n w=0.42 : Y A@0.84 VGND B ~M C   # A's device 0.84 um wide, B and C 0.42 um
 //! ```
 //!
 //! Strip tokens run over the cell's columns from the left: even positions are
 //! diffusion nodes, odd positions gates. A diffusion token is a net (contacted),
 //! `~net` (uncontacted, for series stacks) or `.` (no diffusion); a gate token is
-//! the gate net or `.`. A gate column used by an n and a p strip must carry the
+//! the gate net or `.`, optionally `net@<um>` for a device wider or narrower than the
+//! strip's `w=` (the diffusion steps beside that gate; a contact between devices of two
+//! widths fits the narrower one). A device of several fingers is written out finger by
+//! finger, sharing diffusion: `Y A VGND A Y` is one x2 device; [`SymbolicCell::devices`]
+//! merges the fingers again. A gate column used by an n and a p strip must carry the
 //! same net (one poly line); split gates are not supported. Several strips of one
 //! kind (for example of different widths) may share a row when `. . .` separates them.
 use crate::tech::Device;
@@ -66,6 +71,8 @@ pub struct Strip {
     pub row: usize,
     pub diff: Vec<DiffNode>,
     pub gates: Vec<Option<String>>,
+    /// Drawn width of each gate position's device, nm (the strip's `w=` unless `net@<um>`).
+    pub gate_w: Vec<i64>,
     /// Source line, for later error messages.
     pub line: usize,
 }
@@ -83,7 +90,32 @@ pub struct Transistor {
     pub column: usize,
 }
 
+/// A device as a netlist sees it: parallel fingers merged (same model, gate, length and
+/// source/drain pair), width summed.
+#[derive(Debug, Clone, PartialEq)]
+pub struct NetlistDevice {
+    pub device: Device,
+    pub gate: String,
+    /// Source/drain nets, sorted.
+    pub terminals: [String; 2],
+    pub l: i64,
+    /// Total width over the fingers, nm.
+    pub w: i64,
+    pub fingers: usize,
+}
+
 impl Strip {
+    /// The widest device of the strip, nm.
+    pub fn max_w(&self) -> i64 {
+        self.gates.iter().zip(&self.gate_w).filter(|(g, _)| g.is_some()).map(|(_, &w)| w).max().unwrap_or(self.w)
+    }
+
+    /// Width available for contacts at diffusion position `i`: the narrowest device beside it.
+    pub fn contact_w(&self, i: usize) -> i64 {
+        let beside = [i.checked_sub(1), (i < self.gates.len()).then_some(i)];
+        beside.into_iter().flatten().filter(|&g| self.gates[g].is_some()).map(|g| self.gate_w[g]).min().unwrap_or(self.w)
+    }
+
     /// The transistors of the strip, left to right.
     pub fn transistors(&self) -> Vec<Transistor> {
         self.gates
@@ -93,7 +125,7 @@ impl Strip {
                 let gate = g.clone()?;
                 Some(Transistor {
                     device: self.device,
-                    w: self.w,
+                    w: self.gate_w[i],
                     l: self.l,
                     gate,
                     left: self.diff[i].net()?.to_string(),
@@ -133,6 +165,23 @@ impl SymbolicCell {
 
     pub fn transistors(&self) -> Vec<Transistor> {
         self.strips.iter().flat_map(|s| s.transistors()).collect()
+    }
+
+    /// The devices of the cell with multi-finger devices merged, in order of first finger.
+    pub fn devices(&self) -> Vec<NetlistDevice> {
+        let mut devices: Vec<NetlistDevice> = Vec::new();
+        for t in self.transistors() {
+            let mut terminals = [t.left.clone(), t.right.clone()];
+            terminals.sort();
+            match devices.iter_mut().find(|d| d.device == t.device && d.gate == t.gate && d.l == t.l && d.terminals == terminals) {
+                Some(d) => {
+                    d.w += t.w;
+                    d.fingers += 1;
+                }
+                None => devices.push(NetlistDevice { device: t.device, gate: t.gate, terminals, l: t.l, w: t.w, fingers: 1 }),
+            }
+        }
+        devices
     }
 
     /// The gate net at gate column `col`, if any strip has one.
@@ -260,6 +309,7 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
     }
     let mut diff = Vec::new();
     let mut gates = Vec::new();
+    let mut gate_w = Vec::new();
     for (i, t) in tokens.iter().enumerate() {
         if i % 2 == 0 {
             diff.push(match *t {
@@ -269,11 +319,22 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
                 t => return Err(format!("expected a diffusion token (net, ~net or .) at position {}, found `{t}`", i + 1)),
             });
         } else {
-            gates.push(match *t {
-                "." => None,
+            let (net, own_w) = match t.split_once('@') {
+                Some((net, v)) => {
+                    let nm = um_to_nm(v).ok_or_else(|| format!("expected a width in um on the 5 nm grid after `{net}@` at position {}, found `{v}`", i + 1))?;
+                    if nm < device.min_width() {
+                        return Err(format!("{} width {} um at position {} is below the library minimum {} um", device.short_name(), nm as f64 / 1000.0, i + 1, device.min_width() as f64 / 1000.0));
+                    }
+                    (net, nm)
+                }
+                None => (*t, w),
+            };
+            gates.push(match net {
+                "." if own_w == w => None,
                 t if is_net_name(t) => Some(t.to_string()),
-                t => return Err(format!("expected a gate net or `.` at position {}, found `{t}`", i + 1)),
+                t => return Err(format!("expected a gate net, `net@<um>` or `.` at position {}, found `{t}`", i + 1)),
             });
+            gate_w.push(own_w);
         }
     }
     for (i, g) in gates.iter().enumerate() {
@@ -298,7 +359,7 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
             }
         }
     }
-    Ok(Strip { device, w, l, row, diff, gates, line })
+    Ok(Strip { device, w, l, row, diff, gates, gate_w, line })
 }
 
 fn check_gate_columns(cell: &SymbolicCell) -> Result<(), (usize, String)> {
@@ -375,5 +436,30 @@ mod tests {
         assert!(e.message.contains("5 nm grid"), "{e}");
         let e = error_of("pins A\n");
         assert!(e.message.contains("`cell <name>`"));
+    }
+
+    #[test]
+    fn a_gate_may_carry_its_own_width() {
+        let c = parse("cell gatelabs__x\nstrip n w=0.42 : Y A@0.84 VGND B ~M C Y\n", Path::new("w.sym")).unwrap();
+        let widths: Vec<i64> = c.transistors().iter().map(|t| t.w).collect();
+        assert_eq!(widths, [840, 420, 420]);
+        let s = &c.strips[0];
+        assert_eq!(s.max_w(), 840);
+        assert_eq!((s.contact_w(0), s.contact_w(1), s.contact_w(3)), (840, 420, 420));
+        let e = error_of("cell gatelabs__x\nstrip n w=0.42 : Y A@0.30 VGND\n");
+        assert!(e.message.contains("0.3 um at position 2 is below the library minimum 0.36"), "{e}");
+        let e = error_of("cell gatelabs__x\nstrip n w=0.42 : Y A@x VGND\n");
+        assert!(e.message.contains("after `A@`"), "{e}");
+    }
+
+    #[test]
+    fn fingers_of_one_device_merge_into_one_netlist_device() {
+        let c = parse("cell gatelabs__x\nstrip n w=0.60 : Y A VGND A Y B ~M A@0.42 VGND\n", Path::new("f.sym")).unwrap();
+        let d = c.devices();
+        assert_eq!(d.len(), 3, "{d:?}");
+        assert_eq!((d[0].gate.as_str(), d[0].fingers, d[0].w), ("A", 2, 1200));
+        assert_eq!(d[0].terminals, ["VGND".to_string(), "Y".to_string()]);
+        // The third A gate drives another node pair (the stack), so it stays its own device.
+        assert_eq!((d[2].gate.as_str(), d[2].fingers, d[2].w), ("A", 1, 420));
     }
 }
