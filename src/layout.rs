@@ -3,8 +3,8 @@
 //!
 //! The result also names the routing grid and the terminals each net must reach, so
 //! the routers can wire it; [`Layout::add_wires`] merges their output back.
-use crate::symbolic::{DiffNode, SymbolicCell};
-use crate::tech::{self, grid, Layer, Template, RULES};
+use crate::symbolic::{DiffNode, Strip, SymbolicCell};
+use crate::tech::{self, grid, Device, Layer, Template, RULES};
 use std::collections::BTreeMap;
 
 pub use crate::route::Rect;
@@ -81,6 +81,8 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
     let width = template.width(template.sites_for(last_x + half(r.licon_size) + r.diff_encl_licon_end + grid::DIFF_EDGE_GAP));
     let mut shapes = Vec::new();
     let mut terminal_rects: Vec<(String, Rect)> = Vec::new();
+    // Where hvtp steps back from an lvtn (lvtn.9).
+    let mut hvtp_holes: Vec<Rect> = Vec::new();
     let licon_half = half(r.licon_size);
 
     for (row_index, row) in template.rows.iter().enumerate() {
@@ -92,13 +94,14 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         let row_origin = if row.dir > 0 { 0 } else { 2 * tech::unithd().height };
         let place = |rect: Rect| if row.dir > 0 { rect } else { rect.mirror_y(row_origin) };
         let local = tech::unithd().rows[0];
-        let n_strip = strips.iter().filter(|s| s.device.is_n()).max_by_key(|s| s.max_w());
+        let n_base = |s: &Strip| if s.device == Device::NfetLvt { tech::lvt_ndiff_base(local.ndiff_base) } else { local.ndiff_base };
+        let n_strip = strips.iter().filter(|s| s.device.is_n()).max_by_key(|s| n_base(s) + s.max_w());
         let p_strip = strips.iter().filter(|s| !s.device.is_n()).max_by_key(|s| s.max_w());
-        let ndiff_top = n_strip.map(|s| local.ndiff_base + s.max_w()).unwrap_or(local.ndiff_base);
+        let ndiff_top = n_strip.map(|s| n_base(s) + s.max_w()).unwrap_or(local.ndiff_base);
         let pdiff_bottom = p_strip.map(|s| local.pdiff_base - s.max_w()).unwrap_or(local.pdiff_base);
         if let Some(s) = n_strip {
             if ndiff_top > local.ndiff_limit {
-                return Err(fail(s.line, format!("n width {} um exceeds the row's {} um", s.max_w() as f64 / 1e3, (local.ndiff_limit - local.ndiff_base) as f64 / 1e3)));
+                return Err(fail(s.line, format!("n width {} um exceeds the row's {} um", s.max_w() as f64 / 1e3, (local.ndiff_limit - n_base(s)) as f64 / 1e3)));
             }
         }
         if let Some(s) = p_strip {
@@ -121,7 +124,8 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         for strip in &strips {
             let is_n = strip.device.is_n();
             // Diffusion from the rail-side base to a device width.
-            let span = |w: i64| if is_n { (local.ndiff_base, local.ndiff_base + w) } else { (local.pdiff_base - w, local.pdiff_base) };
+            let base = if is_n { n_base(strip) } else { local.pdiff_base };
+            let span = |w: i64| if is_n { (base, base + w) } else { (base - w, base) };
             // Diffusion runs of consecutive nodes.
             let mut i = 0;
             while i < strip.diff.len() {
@@ -148,7 +152,7 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
                 let (d0, d1) = span(strip.contact_w(k));
                 let mut licons = Vec::new();
                 if is_n {
-                    let mut y0 = r.li_space + tech::unithd().li_rail_half + r.li_encl_licon_end;
+                    let mut y0 = (r.li_space + tech::unithd().li_rail_half + r.li_encl_licon_end).max(d0 + r.diff_encl_licon);
                     while y0 + r.licon_size + r.diff_encl_licon <= d1 && y0 + r.licon_size + r.li_encl_licon_end <= n_li_top {
                         licons.push(y0);
                         y0 += r.licon_size + r.licon_space;
@@ -184,9 +188,9 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
                 return Err(fail(first.line, format!("gate length {} um does not fit the gate pitch", l as f64 / 1e3)));
             }
             let x = grid::column_x(2 * g + 1);
-            let has_n = on.iter().any(|s| s.device.is_n());
             let has_p = on.iter().any(|s| !s.device.is_n());
-            let y0 = if has_n { local.ndiff_base - r.poly_endcap } else { pad_y - pad_half_h };
+            let n_bottom = on.iter().filter(|s| s.device.is_n()).map(|s| n_base(s)).min();
+            let y0 = n_bottom.map_or(pad_y - pad_half_h, |b| b - r.poly_endcap);
             let y1 = if has_p { local.pdiff_base + r.poly_endcap } else { pad_y + pad_half_h };
             shapes.push(Shape { layer: Layer::Poly, rect: place(Rect::new(x - l / 2, y0, x + l / 2, y1)), net: Some(net.clone()) });
             let pad = around(x, pad_y, licon_half + r.poly_encl_licon, pad_half_h);
@@ -198,8 +202,22 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         }
         let npc_half = licon_half + r.npc_encl_licon;
         shapes.push(Shape { layer: Layer::Npc, rect: place(Rect::new(0, pad_y - npc_half, width, pad_y + npc_half)), net: None });
-        if strips.iter().any(|s| s.device == tech::Device::NfetLvt) {
-            return Err(fail(strips[0].line, "nfet_01v8_lvt strips are not drawn yet (lvtn implant pending)".into()));
+        for strip in strips.iter().filter(|s| s.device == Device::NfetLvt) {
+            let (lvtn, hole) = lvt_implant(strip, n_base(strip), width).map_err(|m| fail(strip.line, m))?;
+            shapes.push(Shape { layer: Layer::Lvtn, rect: place(lvtn), net: None });
+            let Some(hole) = hole else { continue };
+            for p in strips.iter().filter(|s| !s.device.is_n()) {
+                // Gates whose hvtp enclosure (hvtp.3) reaches over the hole in x.
+                let reach = p.l / 2 + r.hvtp_encl_pfet;
+                let under_hole = (0..p.gates.len()).filter(|&g| {
+                    let x = grid::column_x(2 * g + 1);
+                    p.gates[g].is_some() && x + reach > hole.x0 && x - reach < hole.x1
+                });
+                if let Some(g) = under_hole.into_iter().find(|&g| local.pdiff_base - p.gate_w[g] < hole.y1 + r.hvtp_encl_pfet) {
+                    return Err(fail(p.line, format!("the pfet at position {} is too wide over the nfet_01v8_lvt strip of line {}: hvtp must stay {} um from lvtn (lvtn.9) and enclose the pfet by {} um (hvtp.3); at most {} um", 2 * g + 2, strip.line, r.lvtn_hvtp_space as f64 / 1e3, r.hvtp_encl_pfet as f64 / 1e3, (local.pdiff_base - hole.y1 - r.hvtp_encl_pfet) as f64 / 1e3)));
+                }
+            }
+            hvtp_holes.push(place(hole));
         }
     }
 
@@ -210,6 +228,7 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
     for &(layer, y0, y1) in &template.implants {
         shapes.push(Shape { layer, rect: Rect::new(0, y0, width, y1), net: None });
     }
+    cut_holes(&mut shapes, Layer::Hvtp, &hvtp_holes);
     let mut labels = Vec::new();
     for rail in &template.rails {
         let net = Some(rail.net.to_string());
@@ -274,11 +293,59 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
     Ok(Layout { name: cell.name.clone(), template, width, shapes, labels, pins, xs, ys, terminals })
 }
 
+/// The lvtn over an nfet_01v8_lvt strip whose diffusion starts at `base` (row-local), and
+/// the hole it needs in the template's hvtp. The lvtn encloses every gate by lvtn.4b; the
+/// hole keeps hvtp lvtn.9 away. Both stay inside the cell with at least an hvtp width
+/// (hvtp.1) of the template band left at each side, so the cell's edges look like any
+/// other cell's to its neighbours. Other n strips of the row stay a gate pitch of empty
+/// diffusion away (the parser's rule), far beyond lvtn.3a.
+fn lvt_implant(strip: &Strip, base: i64, width: i64) -> Result<(Rect, Option<Rect>), String> {
+    let r = RULES;
+    let gates: Vec<i64> = (0..strip.gates.len()).filter(|&g| strip.gates[g].is_some()).map(|g| grid::column_x(2 * g + 1)).collect();
+    let (Some(&first), Some(&last)) = (gates.first(), gates.last()) else {
+        return Err("an nfet_01v8_lvt strip needs a gate".into());
+    };
+    let reach = strip.l / 2 + r.lvtn_encl_gate;
+    let lvtn = Rect::new(first - reach, base - r.lvtn_encl_gate, last + reach, base + strip.max_w() + r.lvtn_encl_gate);
+    let hvtp_bottom = tech::unithd().implants.iter().filter(|i| i.0 == Layer::Hvtp).map(|i| i.1).min().unwrap_or(i64::MAX);
+    let hole_top = lvtn.y1 + r.lvtn_hvtp_space;
+    let hole = (hole_top > hvtp_bottom).then(|| Rect::new(lvtn.x0 - r.lvtn_hvtp_space, hvtp_bottom, lvtn.x1 + r.lvtn_hvtp_space, hole_top));
+    let margin = r.lvtn_hvtp_space + r.implant_width;
+    if lvtn.x0 < margin || lvtn.x1 > width - margin {
+        return Err(format!("an nfet_01v8_lvt gate sits too near the cell side: lvtn must stay {} um inside (lvtn.9 to the hvtp band, which keeps hvtp.1 width at the edge); move the strip inward", margin as f64 / 1e3));
+    }
+    debug_assert!((lvtn.x1 - lvtn.x0) * (lvtn.y1 - lvtn.y0) >= r.lvtn_min_area);
+    Ok((lvtn, hole))
+}
+
+/// Replace each `layer` shape overlapping a hole by the pieces of it around the hole.
+fn cut_holes(shapes: &mut Vec<Shape>, layer: Layer, holes: &[Rect]) {
+    for hole in holes {
+        let mut kept = Vec::new();
+        for s in shapes.drain(..) {
+            if s.layer != layer || !s.rect.overlaps(hole) {
+                kept.push(s);
+                continue;
+            }
+            let o = s.rect;
+            let pieces = [
+                (o.x0, o.y0, hole.x0, o.y1),
+                (hole.x1, o.y0, o.x1, o.y1),
+                (hole.x0.max(o.x0), o.y0, hole.x1.min(o.x1), hole.y0),
+                (hole.x0.max(o.x0), hole.y1, hole.x1.min(o.x1), o.y1),
+            ];
+            let nonempty = pieces.into_iter().filter(|&(x0, y0, x1, y1)| x1 > x0 && y1 > y0);
+            kept.extend(nonempty.map(|(x0, y0, x1, y1)| Shape { layer, rect: Rect::new(x0, y0, x1, y1), net: s.net.clone() }));
+        }
+        *shapes = kept;
+    }
+}
+
 /// The diffusion of one run (diffusion positions `start..=end`, x from `x0` to `x1`) as
 /// ((x0, x1), width) pieces: the whole run at its narrowest device, and each wider device
 /// widened for poly.7 past its gate (to the run's end where a shorter stub would be
 /// narrower than difftap.1).
-fn run_diffusion(strip: &crate::symbolic::Strip, start: usize, end: usize, x0: i64, x1: i64) -> Vec<((i64, i64), i64)> {
+fn run_diffusion(strip: &Strip, start: usize, end: usize, x0: i64, x1: i64) -> Vec<((i64, i64), i64)> {
     let r = RULES;
     let gates: Vec<usize> = (start..end).filter(|&g| strip.gates[g].is_some()).collect();
     let narrow = gates.iter().map(|&g| strip.gate_w[g]).min().unwrap_or(strip.w);
@@ -506,5 +573,59 @@ mod tests {
         let polys = l.shapes.iter().filter(|s| s.layer == Layer::Poly && s.net.as_deref() == Some("A") && s.rect.y1 - s.rect.y0 > 1000).count();
         assert_eq!(polys, 2);
         assert_eq!(c.devices().iter().map(|d| d.fingers).collect::<Vec<_>>(), [2, 2]);
+    }
+
+    const LVT: &str = "cell gatelabs__x\npins A G ZN\nstrip n w=0.42 : Y A VGND\nstrip n.lvt w=0.42 : . . . . . . Y G Z\nstrip n w=0.42 : . . . . . . . . . . . . ZN Z VGND\nstrip p w=0.64 : Y A VPWR . . . . . . . . . ZN Z VPWR\n";
+
+    fn on(l: &Layout, layer: Layer) -> Vec<Rect> {
+        l.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+    }
+
+    fn gap(a: &Rect, b: &Rect) -> i64 {
+        let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+        let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+        ((dx * dx + dy * dy) as f64).sqrt() as i64
+    }
+
+    #[test]
+    fn an_lvt_strip_gets_lvtn_inside_the_cell_and_hvtp_steps_back() {
+        let l = generate(&symbolic::parse(LVT, Path::new("lvt.sym")).unwrap()).unwrap();
+        let lvtn = on(&l, Layer::Lvtn);
+        assert_eq!(lvtn.len(), 1);
+        let lvtn = lvtn[0];
+        // The lvt gate (column 7) and its diffusion, enclosed by lvtn.4b.
+        let gate = Rect::new(grid::column_x(7) - 75, tech::lvt_ndiff_base(235), grid::column_x(7) + 75, tech::lvt_ndiff_base(235) + 420);
+        assert!(lvtn.x0 <= gate.x0 - RULES.lvtn_encl_gate && lvtn.x1 >= gate.x1 + RULES.lvtn_encl_gate);
+        assert!(lvtn.y0 <= gate.y0 - RULES.lvtn_encl_gate && lvtn.y1 >= gate.y1 + RULES.lvtn_encl_gate);
+        // Half of lvtn.2 from the bottom edge, well inside the sides.
+        assert!(lvtn.y0 >= RULES.lvtn_space / 2);
+        assert!(lvtn.x0 >= RULES.lvtn_space / 2 && lvtn.x1 <= l.width - RULES.lvtn_space / 2);
+        // Every hvtp piece keeps lvtn.9; the band is whole at both cell sides.
+        let hvtp = on(&l, Layer::Hvtp);
+        assert!(hvtp.len() > 1);
+        for h in &hvtp {
+            assert!(gap(h, &lvtn) >= RULES.lvtn_hvtp_space, "{h:?} vs {lvtn:?}");
+            assert!(h.x1 - h.x0 >= RULES.implant_width && h.y1 - h.y0 > 0, "{h:?}");
+        }
+        let band = tech::unithd().implants.into_iter().find(|i| i.0 == Layer::Hvtp).unwrap();
+        for x in [0, l.width] {
+            assert!(hvtp.iter().any(|h| (h.x0 == x || h.x1 == x) && h.y0 == band.1 && h.y1 == band.2), "edge at x {x}");
+        }
+        // The plain nfets' gates stay lvtn.3a away.
+        for c in [1, 13] {
+            let g = Rect::new(grid::column_x(c) - 75, 235, grid::column_x(c) + 75, 235 + 420);
+            assert!(gap(&g, &lvtn) >= 180);
+        }
+    }
+
+    #[test]
+    fn an_lvt_strip_at_the_cell_side_or_under_a_wide_pfet_is_refused() {
+        let at_side = "cell gatelabs__x\npins G\nstrip n.lvt w=0.42 : Y G Z\n";
+        let e = generate(&symbolic::parse(at_side, Path::new("s.sym")).unwrap()).unwrap_err();
+        assert!(e.message.contains("too near the cell side"), "{e}");
+        assert_eq!(e.line, 3);
+        let wide = LVT.replace("strip p w=0.64 : Y A VPWR . . . . . .", "strip p w=0.64 : Y A VPWR . . . Y G@1.0 Z");
+        let e = generate(&symbolic::parse(&wide, Path::new("w.sym")).unwrap()).unwrap_err();
+        assert!(e.message.contains("too wide over the nfet_01v8_lvt strip of line 4"), "{e}");
     }
 }

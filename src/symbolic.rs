@@ -19,7 +19,9 @@
 //! strip's `w=` (the diffusion steps beside that gate; a contact between devices of two
 //! widths fits the narrower one). A device of several fingers is written out finger by
 //! finger, sharing diffusion: `Y A VGND A Y` is one x2 device; [`SymbolicCell::devices`]
-//! merges the fingers again. A gate column used by an n and a p strip must carry the
+//! merges the fingers again. `n.lvt` strips are nfet_01v8_lvt: the generator raises their
+//! diffusion, draws lvtn around them and steps the hvtp band back (see `layout`); keep
+//! them off the cell's first gate positions and away from other n strips. A gate column used by an n and a p strip must carry the
 //! same net (one poly line); split gates are not supported. Several strips of one
 //! kind (for example of different widths) may share a row when `. . .` separates them.
 use crate::tech::Device;

@@ -261,6 +261,16 @@ pub struct Rules {
     pub met2_encl_via_end: i64,
     /// nsd.1 / psd.1 / hvtp.1 / lvtn.1: implant and threshold-layer width.
     pub implant_width: i64,
+    /// lvtn.2: lvtn spacing.
+    pub lvtn_space: i64,
+    /// lvtn.4b: lvtn enclosure of a gate.
+    pub lvtn_encl_gate: i64,
+    /// lvtn.9: lvtn to hvtp spacing.
+    pub lvtn_hvtp_space: i64,
+    /// lvtn.13: lvtn minimum area (nm^2).
+    pub lvtn_min_area: i64,
+    /// hvtp.3: hvtp enclosure of a pfet gate.
+    pub hvtp_encl_pfet: i64,
     /// Library rule (not a kit rule): nfet width at least 0.36 um.
     pub nfet_min_w: i64,
     /// Library rule: gate length at least 0.15 um.
@@ -306,9 +316,22 @@ pub const RULES: Rules = Rules {
     met2_encl_via: 55,
     met2_encl_via_end: 85,
     implant_width: 380,
+    lvtn_space: 380,
+    lvtn_encl_gate: 180,
+    lvtn_hvtp_space: 380,
+    lvtn_min_area: 265_000,
+    hvtp_encl_pfet: 180,
     nfet_min_w: 360,
     min_l: 150,
 };
+
+/// Rail-side edge of an nfet_01v8_lvt strip's diffusion in a row whose nfets start at
+/// `ndiff_base`: raised so the lvtn around it (lvtn.4b) keeps half of lvtn.2 from the rail
+/// line. A mirrored row's lvtn then stays lvtn.2 apart, and since kit cells draw no lvtn,
+/// any neighbour's lvtn is at least as far away. The lvtn never reaches a cell edge.
+pub fn lvt_ndiff_base(ndiff_base: i64) -> i64 {
+    ndiff_base.max(RULES.lvtn_space / 2 + RULES.lvtn_encl_gate)
+}
 
 /// A cell template: the fixed frame every cell of a row kind is drawn in.
 #[derive(Debug, Clone)]
