@@ -1,0 +1,48 @@
+# Grader cases of lab ha_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+#
+# Reference geometry (built from cells/ha_1): diffusion contact column k at
+# x = 0.28 + 0.24 k, n contacts at y = 0.42, p contacts at y = 2.30, gate contacts at
+# y = 1.36. n: SUM (0.28) VGND (0.76) | B (1.72) XN (2.20) A (2.68) COUT (3.16) VGND
+# (3.64); the gate column at x 3.40 (net SUM) drives the TG pfet and the COUT pull-down.
+
+[[case]]
+name = "reference"
+submission = "../../../cells/ha_1"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
+
+# The planted M2 fault: the carry stage's select cut. The poly licon of the gate column at
+# x 3.40 (net SUM) is gone, so the TG pfet and the COUT pull-down float.
+[[case]]
+name = "carry_gate_cut"
+made = "edit"
+edits = [{ op = "remove", layer = [66, 44], box = [3.32, 1.28, 3.48, 1.44] }]
+fails = ["lvs"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "Netlists do not match" }
+
+# A 0.50 x 0.17 um met1 island 0.10 um from the met1 wires above (y 1.80) and below
+# (y 1.43) it: met1 spacing (m1.2 is 0.14 um).
+[[case]]
+name = "m1_spacing"
+made = "edit"
+edits = [{ op = "add", layer = [68, 20], box = [1.50, 1.53, 2.00, 1.70] }]
+fails = ["drc_magic", "drc_klayout"]
+passes = ["build", "template", "extract", "lvs", "sim"]
+reason = { check = "drc_klayout", contains = "m1.2" }
+
+# The licon joining the pass pair's shared node (n, x 2.20) to net XN is gone.
+[[case]]
+name = "no_contact"
+made = "edit"
+edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
+fails = ["lvs"]
+passes = ["build", "template", "extract"]
+
+# The unfinished skeleton handed to students: devices, contacts, rails and pin labels,
+# no wiring.
+[[case]]
+name = "skeleton"
+submission = "../../../labs/ha_1"
+fails = ["lvs", "sim"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "Netlists do not match" }

@@ -1,0 +1,48 @@
+# Grader cases of lab xnx8_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+#
+# Reference geometry (built from cells/xnx8_1): diffusion contact column k at
+# x = 0.28 + 0.24 k, n contacts at y = 0.42, p contacts at y = 2.30, gate contacts at
+# y = 1.36. n: X (0.28) VGND (0.76) | A (1.72) XN (2.20) B (2.68); p: X, VPWR, XN (1.24),
+# VPWR (2.20); the feedback pfet's gate (net X) is the gate contact at x 1.00.
+
+[[case]]
+name = "reference"
+submission = "../../../cells/xnx8_1"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
+
+# The planted M2 fault: the feedback node cut. The poly licon of the feedback pfet's gate
+# (x 1.00, net X) is gone, so that gate floats instead of following X.
+[[case]]
+name = "feedback_gate_cut"
+made = "edit"
+edits = [{ op = "remove", layer = [66, 44], box = [0.92, 1.28, 1.08, 1.44] }]
+fails = ["lvs"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "Netlists do not match" }
+
+# A 0.20 x 0.45 um met1 island 0.10 um above the X wire (y 1.29-1.43): met1 spacing
+# (m1.2 is 0.14 um).
+[[case]]
+name = "m1_spacing"
+made = "edit"
+edits = [{ op = "add", layer = [68, 20], box = [0.50, 1.53, 0.70, 1.98] }]
+fails = ["drc_magic", "drc_klayout"]
+passes = ["build", "template", "extract", "lvs", "sim"]
+reason = { check = "drc_klayout", contains = "m1.2" }
+
+# The licon joining the pass pair's shared node (n, x 2.20) to net XN is gone.
+[[case]]
+name = "no_contact"
+made = "edit"
+edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
+fails = ["lvs"]
+passes = ["build", "template", "extract"]
+
+# The unfinished skeleton handed to students: devices, contacts, rails and pin labels,
+# no wiring.
+[[case]]
+name = "skeleton"
+submission = "../../../labs/xnx8_1"
+fails = ["lvs", "sim"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "Netlists do not match" }
