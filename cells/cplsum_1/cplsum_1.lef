@@ -5,7 +5,7 @@ MACRO gatelabs__cplsum_1
     CLASS CORE  ;
     FOREIGN gatelabs__cplsum_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 3.220 BY 2.720 ;
+    SIZE 4.140 BY 2.720 ;
     SYMMETRY X Y ;
     SITE unithd ;
     PIN CIN
@@ -13,22 +13,11 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.115 0.255 2.285 0.585 ;
-                RECT 0.675 2.135 0.845 2.465 ;
-                RECT 1.395 1.195 1.565 1.525 ;
-                RECT 2.115 0.255 2.285 0.595 ;
-                RECT 1.395 1.275 1.565 1.955 ;
-                RECT 0.675 1.785 1.565 1.955 ;
-                RECT 0.675 1.785 0.845 2.465 ;
-                RECT 2.115 0.425 2.285 0.595 ;
-                RECT 1.395 1.275 1.565 1.445 ;
-            LAYER met1 ;
-                RECT 2.130 0.440 2.270 1.090 ;
-                RECT 1.410 0.950 2.270 1.090 ;
-                RECT 1.410 0.950 1.550 1.430 ;
-                RECT 2.055 0.395 2.345 0.625 ;
-                RECT 1.365 1.215 1.595 1.505 ;
-                RECT 1.410 1.090 1.595 1.215 ;
+                RECT 2.115 0.330 2.285 0.660 ;
+                RECT 0.435 1.195 0.605 1.525 ;
+                RECT 2.115 0.425 2.285 0.935 ;
+                RECT 0.435 0.765 2.285 0.935 ;
+                RECT 0.435 0.765 0.605 1.445 ;
         END
     END CIN
     PIN H
@@ -36,7 +25,7 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.875 1.195 2.045 1.525 ;
+                RECT 2.355 1.195 2.525 1.525 ;
         END
     END H
     PIN HN
@@ -44,7 +33,7 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.915 1.195 1.085 1.525 ;
+                RECT 2.835 1.195 3.005 1.525 ;
         END
     END HN
     PIN S
@@ -52,13 +41,21 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.195 0.255 0.365 0.585 ;
-                RECT 2.595 2.135 2.765 2.465 ;
-                RECT 0.195 0.255 0.365 0.935 ;
-                RECT 0.195 0.765 3.005 0.935 ;
-                RECT 2.835 0.765 3.005 2.465 ;
-                RECT 2.595 2.295 3.005 2.465 ;
-                RECT 2.765 2.135 2.835 2.465 ;
+                RECT 1.155 0.255 1.325 0.585 ;
+                RECT 1.155 2.135 1.325 2.465 ;
+                RECT 3.315 1.195 3.485 1.525 ;
+                RECT 1.155 0.255 1.325 0.595 ;
+                RECT 1.155 2.125 1.325 2.465 ;
+                RECT 3.315 0.935 3.485 1.445 ;
+                RECT 1.155 0.425 1.325 0.595 ;
+                RECT 1.155 2.125 1.325 2.295 ;
+                RECT 3.315 0.935 3.485 1.105 ;
+            LAYER met1 ;
+                RECT 1.170 0.440 1.310 2.280 ;
+                RECT 1.170 0.950 3.470 1.090 ;
+                RECT 1.095 0.395 1.385 0.625 ;
+                RECT 1.095 2.095 1.385 2.325 ;
+                RECT 3.255 0.905 3.545 1.135 ;
         END
     END S
     PIN VGND
@@ -67,7 +64,7 @@ MACRO gatelabs__cplsum_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 3.220 0.240 ;
+                RECT 0.000 -0.240 4.140 0.240 ;
         END
     END VGND
     PIN VNB
@@ -75,7 +72,7 @@ MACRO gatelabs__cplsum_1
         USE GROUND ;
         PORT
             LAYER pwell ;
-                RECT 0.000 0.000 3.220 1.015 ;
+                RECT 0.000 0.000 4.140 1.015 ;
         END
     END VNB
     PIN VPB
@@ -83,7 +80,7 @@ MACRO gatelabs__cplsum_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 3.410 2.910 ;
+                RECT -0.190 1.305 4.330 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -92,46 +89,64 @@ MACRO gatelabs__cplsum_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 3.220 2.960 ;
+                RECT 0.000 2.480 4.140 2.960 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
+            RECT 0.195 0.255 0.365 0.585 ;
             RECT 0.675 0.255 0.845 0.585 ;
-            RECT 1.635 0.255 1.805 0.585 ;
-            RECT 1.155 2.135 1.325 2.465 ;
-            RECT 2.115 2.135 2.285 2.465 ;
-            RECT 0.435 1.195 0.605 1.525 ;
-            RECT 2.355 1.195 2.525 1.525 ;
-            RECT 0.000 -0.085 3.220 0.085 ;
-            RECT 0.000 2.635 3.220 2.805 ;
-            RECT 1.635 0.255 1.805 0.595 ;
-            RECT 1.155 2.125 1.325 2.465 ;
-            RECT 1.635 0.425 1.805 0.595 ;
-            RECT 0.435 1.275 0.605 1.445 ;
-            RECT 1.155 2.125 1.325 2.295 ;
-            RECT 2.355 1.275 2.525 1.445 ;
-            RECT 2.115 2.295 2.285 2.805 ;
+            RECT 2.595 0.330 2.765 0.660 ;
+            RECT 3.075 0.330 3.245 0.660 ;
+            RECT 0.195 2.135 0.365 2.465 ;
+            RECT 0.675 2.135 0.845 2.465 ;
+            RECT 3.075 2.135 3.245 2.465 ;
+            RECT 3.555 2.135 3.725 2.465 ;
+            RECT 0.915 1.195 1.085 1.525 ;
+            RECT 0.000 -0.085 4.140 0.085 ;
+            RECT 0.000 2.635 4.140 2.805 ;
+            RECT 2.595 0.425 2.765 0.765 ;
+            RECT 3.075 2.125 3.245 2.465 ;
+            RECT 1.635 2.125 3.245 2.295 ;
+            RECT 1.635 1.275 1.805 1.615 ;
+            RECT 0.915 1.275 1.805 1.445 ;
+            RECT 2.595 0.595 2.765 0.765 ;
+            RECT 3.075 2.125 3.245 2.295 ;
+            RECT 1.635 2.125 1.805 2.295 ;
+            RECT 1.635 1.445 1.805 1.615 ;
             RECT 0.675 -0.085 0.845 0.425 ;
+            RECT 0.195 0.255 0.365 0.595 ;
+            RECT 0.195 1.785 0.365 2.465 ;
+            RECT 0.195 1.785 3.965 1.955 ;
+            RECT 3.795 0.425 3.965 1.955 ;
+            RECT 3.075 0.425 3.965 0.595 ;
+            RECT 0.195 0.425 0.365 0.595 ;
+            RECT 0.195 1.785 0.365 1.955 ;
+            RECT 0.675 2.295 0.845 2.805 ;
+            RECT 0.675 2.635 3.725 2.805 ;
+            RECT 3.555 2.295 3.725 2.805 ;
         LAYER met1 ;
-            RECT 1.650 0.440 1.790 0.750 ;
-            RECT 0.450 0.610 1.790 0.750 ;
-            RECT 0.450 0.610 0.590 1.430 ;
-            RECT 0.450 1.290 0.590 2.280 ;
-            RECT 0.450 2.140 1.310 2.280 ;
-            RECT 1.170 2.140 2.510 2.280 ;
-            RECT 2.370 1.290 2.510 2.280 ;
-            RECT 1.575 0.395 1.865 0.625 ;
-            RECT 0.405 1.215 0.635 1.505 ;
-            RECT 1.095 2.095 1.385 2.325 ;
-            RECT 2.295 1.245 2.585 1.475 ;
+            RECT 2.610 0.610 3.950 0.750 ;
+            RECT 3.810 0.610 3.950 2.280 ;
+            RECT 3.090 2.140 3.950 2.280 ;
+            RECT 1.650 1.460 1.790 2.280 ;
+            RECT 2.535 0.565 2.825 0.795 ;
+            RECT 3.015 2.095 3.305 2.325 ;
+            RECT 1.575 2.095 1.865 2.325 ;
+            RECT 1.605 1.385 1.835 1.675 ;
+            RECT 0.210 0.440 0.350 1.940 ;
+            RECT 0.135 0.395 0.425 0.625 ;
+            RECT 0.165 1.725 0.395 2.015 ;
         LAYER mcon ;
-            RECT 2.115 0.425 2.285 0.595 ;
-            RECT 1.395 1.275 1.565 1.445 ;
-            RECT 1.635 0.425 1.805 0.595 ;
-            RECT 0.435 1.275 0.605 1.445 ;
+            RECT 1.155 0.425 1.325 0.595 ;
             RECT 1.155 2.125 1.325 2.295 ;
-            RECT 2.355 1.275 2.525 1.445 ;
+            RECT 3.315 0.935 3.485 1.105 ;
+            RECT 2.595 0.595 2.765 0.765 ;
+            RECT 3.075 2.125 3.245 2.295 ;
+            RECT 1.635 2.125 1.805 2.295 ;
+            RECT 1.635 1.445 1.805 1.615 ;
+            RECT 0.195 0.425 0.365 0.595 ;
+            RECT 0.195 1.785 0.365 1.955 ;
     END
 END gatelabs__cplsum_1
 END LIBRARY

@@ -1,6 +1,6 @@
 // gatelabs__cplsum_1: CPL sum of the hybrid adder, S = H xor CIN.
-// HN must be the complement of H; H and HN enable the transmission gate (CIN) and the
-// clocked inverter (!CIN) that drive the internal node PN = !S.
+// HN must be the complement of H; H and HN select CIN or !CIN through the pass nfets onto
+// the internal node PN = !S.
 `timescale 1ns / 1ps
 `celldefine
 module gatelabs__cplsum_1 (S, H, HN, CIN);

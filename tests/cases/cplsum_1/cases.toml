@@ -1,30 +1,41 @@
 # Grader cases of lab cplsum_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
 #
 # Reference geometry (built from cells/cplsum_1): diffusion contact column k at
-# x = 0.28 + 0.24 k, n contacts at y = 0.42, p contacts at y = 2.30, gate contacts at
-# y = 1.36. n: S (0.28) PN VGND HN ~XN CIN PN H CIN (2.20);
-# p: CIN (0.76) HN PN CIN ~XP H VPWR PN S (2.68).
+# x = 0.28 + 0.24 k, n contacts at y = 0.42 (the raised lvt pass pair's at y = 0.495),
+# p contacts at y = 2.30, gate contacts at y = 1.36. n: CINN (0.28) VGND (0.76) PN (1.24);
+# lvt: CIN (2.20) PN (2.68) CINN (3.16); p: CINN VPWR PN over the n inverters, PN (3.16)
+# VPWR (3.64) for the restorer, whose gate (net S) is the gate contact at x 3.40.
 
 [[case]]
 name = "reference"
 submission = "../../../cells/cplsum_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
-# A 0.20 x 0.45 um met1 island 0.10 um below the CIN wire (y 0.95-1.09) and 0.06-0.08 um
-# beside two vertical met1 wires: met1 spacing (m1.2 is 0.14 um).
+# The planted M2 fault: the level restorer's gate cut. The poly licon at x 3.40 (net S)
+# is gone, so the restorer pfet's gate floats instead of following S.
+[[case]]
+name = "restorer_gate_cut"
+made = "edit"
+edits = [{ op = "remove", layer = [66, 44], box = [3.32, 1.28, 3.48, 1.44] }]
+fails = ["lvs"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "Netlists do not match" }
+
+# A 0.50 x 0.17 um met1 island 0.10 um above the CINN wire (y 0.95-1.09): met1 spacing
+# (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [1.85, 0.40, 2.05, 0.85] }]
+edits = [{ op = "add", layer = [68, 20], box = [2.00, 1.19, 2.50, 1.36] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
 
-# The licon joining the TG nfet's CIN side (n, x 2.20) to net CIN is gone.
+# The licon joining the lvt pass pair's shared node (x 2.68) to net PN is gone.
 [[case]]
 name = "no_contact"
 made = "edit"
-edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
+edits = [{ op = "remove", layer = [66, 44], box = [2.60, 0.415, 2.76, 0.575] }]
 fails = ["lvs"]
 passes = ["build", "template", "extract"]
 

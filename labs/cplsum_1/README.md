@@ -5,28 +5,30 @@ wide, VGND and VPWR met1 rails 0.48 um wide):
 
     S = H xor CIN          (HN = !H, always)
 
-The pass network selects by H and HN as in a CPL sum: while H = 1 a transmission gate (nfet
-gated by H, pfet by HN) passes CIN onto the internal node PN; while H = 0 a clocked
-inverter (n stack CIN.HN to VGND, p stack CIN.H to VPWR) drives !CIN onto it. So
-PN = !(H xor CIN), and an output inverter drives S = !PN. HN is always driven as the
-complement of H; the other two states are never used. Both branches drive PN rail to
-rail and S comes from a static inverter, so S must reach full swing (the reference
-reaches the rails at both corners).
+A true CPL sum: the complementary pass variables CIN and CINN (= !CIN, from an inverter
+in the cell) enter an nfet pass network selected by H and HN, so PN = H ? CIN : CINN =
+!(H xor CIN), and an output inverter drives S = !PN. An nfet passes a 1 only up to
+VDD - Vtn, so the two pass nfets are low-threshold `nfet_01v8_lvt` (strip kind `n.lvt`:
+the generator draws lvtn around them and steps the hvtp band back), and a narrow
+level-restoring pfet gated by S pulls PN to VPWR once S has fallen. HN is always driven as
+the complement of H; the other two states are never used. S comes from a static inverter,
+so it must reach full swing (the reference reaches the rails at both corners).
 
 ## What to do
 
 Start from the skeleton in this folder:
 
-- `skeleton.sym`: the reference's eight devices placed (n w=0.60, p w=0.64, L=0.15). n:
-  the output inverter (S, PN, VGND), the clocked inverter's stack VGND-HN-CIN-PN and the
-  TG nfet PN-H-CIN; p: the TG pfet CIN-HN-PN, the stack PN-CIN-H-VPWR and the output
-  inverter. Stack middles are uncontacted; the HN, CIN and H gate columns are shared by
-  n and p, and the output inverter's PN gate is drawn twice (column 1 on n, 9 on p).
+- `skeleton.sym`: the reference's seven devices placed (n w=0.52, lvt pass nfets w=0.42,
+  p w=0.64, restorer pfet w=0.42, L=0.15). n: the CIN inverter and the output inverter
+  sharing VGND, then one pitch apart the lvt pass pair CIN-H-PN-HN-CINN (kept 0.76 um
+  from the cell sides for its lvtn); p: the two inverters' pfets, and the restorer
+  PN-S-VPWR beyond the pass pair's gates.
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
 Write the router script: `router maze`, an `order`, and `cost`, `block` or `fixed` lines
-where the router needs help. Save the two files as `cplsum_1.sym` and `cplsum_1.route` in
+where the router needs help. Mind the restorer: its gate takes S, the output, and its
+drain PN; left floating it passes DRC but fails LVS. Save the two files as `cplsum_1.sym` and `cplsum_1.route` in
 one folder and look at the result with `gatelabs build <folder>`. A `.mag` or `.gds` is
 accepted too (pins on li1, VPWR/VGND on met1, implants across the full cell width).
 
