@@ -21,12 +21,12 @@ fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.50 x 0.17 um met1 island 0.10 um above the CINN wire (y 0.95-1.09): met1 spacing
+# A 0.45 x 0.19 um met1 island 0.10 um above the PN wire (y 0.95-1.09): met1 spacing
 # (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [2.00, 1.19, 2.50, 1.36] }]
+edits = [{ op = "add", layer = [68, 20], box = [2.70, 1.19, 3.15, 1.38] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }

@@ -9,7 +9,7 @@ A true CPL sum: the complementary pass variables CIN and CINN (= !CIN, from an i
 in the cell) enter an nfet pass network selected by H and HN, so PN = H ? CIN : CINN =
 !(H xor CIN), and an output inverter drives S = !PN. An nfet passes a 1 only up to
 VDD - Vtn, so the two pass nfets are low-threshold `nfet_01v8_lvt` (strip kind `n.lvt`:
-the generator draws lvtn around them and steps the hvtp band back), and a narrow
+the generator draws lvtn around them and steps the hvtp band back), and a
 level-restoring pfet gated by S pulls PN to VPWR once S has fallen. HN is always driven as
 the complement of H; the other two states are never used. S comes from a static inverter,
 so it must reach full swing (the reference reaches the rails at both corners).
@@ -18,11 +18,11 @@ so it must reach full swing (the reference reaches the rails at both corners).
 
 Start from the skeleton in this folder:
 
-- `skeleton.sym`: the reference's seven devices placed (n w=0.52, lvt pass nfets w=0.42,
-  p w=0.64, restorer pfet w=0.42, L=0.15). n: the CIN inverter and the output inverter
-  sharing VGND, then one pitch apart the lvt pass pair CIN-H-PN-HN-CINN (kept 0.76 um
-  from the cell sides for its lvtn); p: the two inverters' pfets, and the restorer
-  PN-S-VPWR beyond the pass pair's gates.
+- `skeleton.sym`: the reference's seven devices placed (n w=0.52, lvt pass nfets w=0.58,
+  p w=0.64, output inverter n 0.72 / p 0.50, restorer pfet w=0.64, L=0.15). n: the CIN
+  inverter and the output inverter sharing VGND, then one pitch apart the lvt pass pair
+  CIN-H-PN-HN-CINN (kept 0.76 um from the cell sides for its lvtn); p: the two
+  inverters' pfets, and the restorer PN-S-VPWR beyond the pass pair's gates.
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
