@@ -111,7 +111,7 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         }
         // Gate contacts sit in one band between the strips (licon.14 keeps them off diffusion).
         let pad_lo = ndiff_top + r.poly_licon_diff_space + licon_half;
-        let pad_hi = pdiff_bottom - r.poly_licon_diff_space - licon_half;
+        let pad_hi = pdiff_bottom - r.poly_licon_pdiff_space - licon_half;
         if pad_lo > pad_hi {
             return Err(fail(strips[0].line, "no room for gate contacts between the n and p strips: narrow a device".into()));
         }
@@ -560,6 +560,11 @@ mod tests {
         // The gate-contact band clears the widest device.
         let pad = l.shapes.iter().find(|s| s.layer == Layer::Licon1 && s.net.as_deref() == Some("A") && s.rect.y0 > base + 640).unwrap();
         assert!(pad.rect.y0 - (base + 640) >= RULES.poly_licon_diff_space);
+        // A wide pfet keeps the gate contacts licon.9 + psdm.5a away.
+        let wide = symbolic::parse("cell gatelabs__x\npins A Y\nstrip n w=0.72 : Y A VGND\nstrip p w=0.64 : Y A@0.90 VPWR\n", Path::new("p.sym")).unwrap();
+        let l2 = generate(&wide).unwrap();
+        let pad = l2.shapes.iter().find(|s| s.layer == Layer::Licon1 && s.net.as_deref() == Some("A")).unwrap();
+        assert!(tech::unithd().rows[0].pdiff_base - 900 - pad.rect.y1 >= RULES.poly_licon_pdiff_space, "{:?}", pad.rect);
         // Contacts on the shared VGND node fit the narrower B device.
         let vgnd_top = l.shapes.iter().filter(|s| s.layer == Layer::Licon1 && s.net.as_deref() == Some("VGND")).map(|s| s.rect.y1).max().unwrap();
         assert!(vgnd_top + RULES.diff_encl_licon <= base + 420);

@@ -220,6 +220,9 @@ pub struct Rules {
     pub licon_gate_space: i64,
     /// licon.14: poly licon to diff spacing.
     pub poly_licon_diff_space: i64,
+    /// licon.9 + psdm.5a: poly licon to p diffusion (licon to psdm 0.11, psdm around pdiff
+    /// 0.125); Magic checks the sum.
+    pub poly_licon_pdiff_space: i64,
     /// licon.15: npc enclosure of poly licon.
     pub npc_encl_licon: i64,
     /// li.1: li1 width.
@@ -295,6 +298,7 @@ pub const RULES: Rules = Rules {
     poly_encl_licon_end: 80,
     licon_gate_space: 55,
     poly_licon_diff_space: 190,
+    poly_licon_pdiff_space: 235,
     npc_encl_licon: 100,
     li_width: 170,
     li_space: 170,
