@@ -5,10 +5,12 @@
 # outputs swing rail to rail. Seven devices: the module's classic eight (pass pfets plus
 # an nfet stack for X) leaves X at |Vtp| when A = B = 0; the inverter replaces those four.
 # n: the X inverter, then (one pitch apart) the pass pair A-[B]-XN-[A]-B.
-# p: the X inverter, the feedback pfet (narrow, so the pass nfets win while XN falls),
+# p: the X inverter, the feedback pfet (no wider than the pass nfets, which win while XN falls),
 #    and the A.B stack, which shares the B and A gate columns of the pass pair.
+# The X inverter is skewed (n 0.72, p 0.50) so XN's reduced high level (VDD - Vtn
+# before the feedback pfet, w 0.52, finishes it) switches it early.
 cell gatelabs__xnx8_1
 template unithd
 pins A:in B:in X:out XN:out
-strip n w=0.52 : X XN VGND . . . A B XN A B
-strip p w=0.64 : X XN VPWR X@0.42 XN A ~M B VPWR . .
+strip n w=0.52 : X XN@0.72 VGND . . . A B XN A B
+strip p w=0.64 : X XN@0.50 VPWR X@0.52 XN A@0.90 ~M B@0.90 VPWR . .

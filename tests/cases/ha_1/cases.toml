@@ -20,12 +20,12 @@ fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.50 x 0.17 um met1 island 0.10 um from the met1 wires above (y 1.80) and below
-# (y 1.43) it: met1 spacing (m1.2 is 0.14 um).
+# A 0.50 x 0.17 um met1 island 0.10 um above the met1 wire at y 1.63-1.77: met1 spacing
+# (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [1.50, 1.53, 2.00, 1.70] }]
+edits = [{ op = "add", layer = [68, 20], box = [2.20, 1.87, 2.70, 2.04] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }

@@ -12,14 +12,14 @@ the pass nfets only lift XN to VDD - Vtn; an inverter drives X = !XN, and a feed
 gated by X pulls XN the rest of the way up. Seven devices: the classic eight-transistor
 module (pass pfets and an nfet stack for X) leaves X near |Vtp| when A = B = 0; the
 inverter and the feedback pfet take their place. Both outputs reach full swing (the
-reference reaches the rails at both corners, XN 1.53 V of 1.60 V at ss 125 C).
+reference reaches the rails at both corners).
 
 ## What to do
 
 Start from the skeleton in this folder:
 
-- `skeleton.sym`: the reference's seven devices placed (n w=0.52, p w=0.64, feedback pfet
-  w=0.42, L=0.15). n: the X inverter, then one pitch apart the pass pair A-B-XN-A-B; p:
+- `skeleton.sym`: the reference's seven devices placed (n w=0.52, p w=0.64; the X
+  inverter n 0.72 / p 0.50, the feedback pfet 0.52, the stack pfets 0.90; L=0.15). n: the X inverter, then one pitch apart the pass pair A-B-XN-A-B; p:
   the X inverter, the feedback pfet VPWR-X-XN and the stack XN-A-B-VPWR over the pass
   pair's gate columns (stack middle uncontacted).
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
