@@ -8,27 +8,27 @@ CPL sum of the hybrid adder, S = H xor CIN.
 `S = (!CIN&H)|(CIN&!H)`.
 `HN` is always driven as `!H` (stated in the model): other vectors are never applied, and characterization drives it as the ideal complement of `H`, so it has no arcs of its own (it switches with `H`).
 
-**Size**: 3.220 x 2.720 um, area 8.7584 um^2 (unithd site 0.46 x 2.72 um: 7 sites).
+**Size**: 4.140 x 2.720 um, area 11.2608 um^2 (unithd site 0.46 x 2.72 um: 9 sites).
 
 ![layout of gatelabs__cplsum_1](cplsum_1.png)
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| CIN | input | 0.00727 | 0.00747 |
-| H | input | 0.00203 | 0.00199 |
-| HN | input | 0.00132 | 0.00129 |
+| CIN | input | 0.00853 | 0.00844 |
+| H | input | 0.00111 | 0.00108 |
+| HN | input | 0.00060 | 0.00060 |
 | S | output | - | - |
 
-Leakage (average over input states): 0.0144 nW at tt_027C_1v80, 0.0615 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0194 nW at tt_027C_1v80, 0.1129 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 Kit: `sky130_fd_sc_hd__xor2_1` (S = H xor CIN) from its Liberty at tt_025C_1v80 and ss_100C_1v60, same point.
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| CIN->S | tt_027C_1v80 | 0.235 / 0.269 | 0.184 / 0.082 | 0.0284 / 0.0011 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
-| CIN->S | ss_125C_1v60 | 0.340 / 0.389 | 0.258 / 0.126 | 0.0230 / 0.0013 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
-| H->S | tt_027C_1v80 | 0.231 / 0.276 | 0.184 / 0.082 | 0.0269 / -0.0005 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
-| H->S | ss_125C_1v60 | 0.338 / 0.401 | 0.258 / 0.126 | 0.0216 / -0.0002 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
+| CIN->S | tt_027C_1v80 | 0.389 / 0.335 | 0.271 / 0.194 | 0.0587 / 0.0082 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
+| CIN->S | ss_125C_1v60 | 0.655 / 0.736 | 0.406 / 0.464 | 0.0480 / 0.0072 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
+| H->S | tt_027C_1v80 | 0.366 / 0.290 | 0.271 / 0.194 | 0.0557 / -0.0015 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
+| H->S | ss_125C_1v60 | 0.614 / 0.669 | 0.406 / 0.464 | 0.0494 / -0.0014 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
