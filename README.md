@@ -34,6 +34,9 @@ Five labs, each a reference cell in `cells/<lab>/` and a student skeleton plus l
     ./target/release/gatelabs grade --lab mux2i_1 student_dir/      # one submission
     ./target/release/gatelabs grade --lab mux2i_1 class/ --csv book.csv   # a folder, in parallel
 
+M2 labs (adders, `docs/m2.md`): `xnx8_1` (XOR-XNOR module from A and B alone), `ha_1`
+(half adder), and `cplsum_1` redone as a true CPL sum with `nfet_01v8_lvt` pass devices.
+
 A submission is a completed `<lab>.sym` + `<lab>.route`, or a `.mag`/`.gds` drawn in Magic
 or KLayout. Checks: build, template, Magic DRC and the kit KLayout deck (between taps and
 in an abutment array; a PNG with the markers on failure), extraction, netgen LVS against
@@ -67,7 +70,8 @@ submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
 
 Height 2.72 um, site `unithd` 0.46 um, met1 rails 0.48 um with li1 strips under them,
 signal pins on li1, `areaid.standardc` on every cell, tapless (use the kit's tap cells).
-Devices are `nfet_01v8` and `pfet_01v8_hvt`. Gates sit on a 0.48 um pitch with a
+Devices are `nfet_01v8` and `pfet_01v8_hvt`, and `nfet_01v8_lvt` where a low-swing node
+needs it (lvtn kept inside the cell). Gates sit on a 0.48 um pitch with a
 diffusion-contact column between neighbours; gate contacts share one band between the
 n and p strips. A double-height template (ground on both outer rails, high supply in the
 middle, VDDL on met2, own SITE) is defined in `src/tech.rs` for the domain-crossing labs.
