@@ -65,14 +65,19 @@ lvtn rules, which the generator keeps inside the cell (below).
 - **fa16_1, fa28_1, fa28_2: not routed.** Their symbolic sources place within the goals
   (fa16_1 in 14 sites, 15 devices; fa28_1 in 17 sites, see below). The maze router
   (li1 + met1) found no wiring for either in a few hundred net orders under three cost
-  settings each (fa16_1 also with the track router). The cause is capacity at the gate-contact band. All gate
-  contacts sit in one li1 band, and li1 cannot cross that band between two contacted gate
-  columns (0.31 um between pads, 0.51 um needed). So every n-to-p join is a met1 vertical,
-  and nets that cross such a column horizontally have only the two li1 tracks beside the
-  band. In fa28_1, four nets (A, B, CIN and CN) cross the SN join; in fa16_1 five do.
-  Candidate fixes: a congestion-negotiating router (issue 11), gate columns that share one
-  contact through poly, which frees a vertical li1 channel over the pad-less gate, or split
-  n/p gate columns for the transmission-gate pairs. These sources are not committed.
+  settings each (fa16_1 also with the track router). The cause is capacity at the
+  gate-contact band. All gate contacts sit in one li1 row, and li1 cannot cross that row between two contacted gate
+  columns (0.31 um between pads, 0.51 um needed), so every n-to-p join is a met1 vertical.
+  A net reaches its gate contacts along three lanes only: the li1 track below the row,
+  the li1 track above it, and met1 over the row itself. A met1 track farther out needs
+  stubs, and the row's met1 blocks them. Routing A, B and CIN alone shows this: they take
+  exactly those three lanes across the cell. In the middle of fa28_1, four nets need their
+  gate contacts (A, B, CIN, CN), besides the S3/T3 and C2/D2 jumpers and the SN join; in
+  fa16_1, five do (H, HN, CIN, A, B). A better router (issue 11) cannot add lanes. The
+  generator has to: for example a second gate-contact row (possible with narrower devices),
+  poly straps that let same-net gates share one contact and free an li1 channel over the
+  contact-less gate, or split n/p gate columns for the transmission-gate pairs of fa16_1.
+  These sources are not committed.
 - **fa28_1 at 17 sites, not 16.** Both mirror networks share one gate order, and each
   needs one diffusion run. The networks have four nodes of odd degree: VGND, the carry's
   (A+B) node, SUM and COUT. One Euler path exists only after one of them is made even. Two
