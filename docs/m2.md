@@ -66,8 +66,9 @@ lvtn rules, which the generator keeps inside the cell (below).
   (fa16_1 in 14 sites, 15 devices; fa28_1 in 17 sites, see below). The maze router
   (li1 + met1) found no wiring for either in a few hundred net orders under three cost
   settings each (fa16_1 also with the track router). The cause is capacity at the
-  gate-contact band. All gate contacts sit in one li1 row, and li1 cannot cross that row between two contacted gate
-  columns (0.31 um between pads, 0.51 um needed), so every n-to-p join is a met1 vertical.
+  gate-contact band. All gate contacts sit in one li1 row, and li1 cannot cross that row
+  between two contacted gate columns (0.31 um between pads, 0.51 um needed), so every
+  n-to-p join is a met1 vertical.
   A net reaches its gate contacts along three lanes only: the li1 track below the row,
   the li1 track above it, and met1 over the row itself. A met1 track farther out needs
   stubs, and the row's met1 blocks them. Routing A, B and CIN alone shows this: they take
