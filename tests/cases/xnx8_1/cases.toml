@@ -2,7 +2,7 @@
 #
 # Reference geometry (built from cells/xnx8_1): diffusion contact column k at
 # x = 0.28 + 0.24 k, n contacts at y = 0.42, p contacts at y = 2.30, gate contacts at
-# y = 1.245. n: X (0.28) VGND (0.76) | A (1.72) XN (2.20) B (2.68); p: X, VPWR, XN (1.24),
+# y = 1.36. n: X (0.28) VGND (0.76) | A (1.72) XN (2.20) B (2.68); p: X, VPWR, XN (1.24),
 # VPWR (2.20); the feedback pfet's gate (net X) is the gate contact at x 1.00.
 
 [[case]]
@@ -15,17 +15,17 @@ passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "si
 [[case]]
 name = "feedback_gate_cut"
 made = "edit"
-edits = [{ op = "remove", layer = [66, 44], box = [0.92, 1.165, 1.08, 1.325] }]
+edits = [{ op = "remove", layer = [66, 44], box = [0.92, 1.28, 1.08, 1.44] }]
 fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.50 x 0.17 um met1 island 0.10 um above the met1 wire at y 1.63-1.77 (x 1.65-2.75):
+# A 0.40 x 0.21 um met1 island 0.10 um above the met1 wire at y 0.95-1.09 (x 1.41-2.51):
 # met1 spacing (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [1.80, 1.87, 2.30, 2.04] }]
+edits = [{ op = "add", layer = [68, 20], box = [1.78, 1.19, 2.18, 1.40] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
