@@ -39,6 +39,19 @@ version it uses 7 devices instead of 8 and is 2 sites wider. It is slower at ss 
 (worst 0.74 ns against 0.40 ns): PN rises only through an nfet. The width comes from the
 lvtn rules, which the generator keeps inside the cell (below).
 
+The allcells block with the two new cells placed before tgmaj_1 (`cells.txt`) passes
+`blocks/allcells/run.sh real` and `damaged`. That run used a tt library with the three
+cells' characterization merged in; the committed `lib/` does not have them yet. Two
+things showed up on the way:
+- With ha_1 last in the chain, its COUT feeds the output buffer. The detailed router then
+  reports an antenna violation and cannot insert a diode on the flow's dont_touch net
+  (ODB-0373), because our LEF pins carry no ANTENNADIFFAREA. Adding ANTENNAGATEAREA and
+  ANTENNADIFFAREA to our LEF fixed that run but set off the same error on an input net in
+  the damaged run, so it is left out, and the block keeps tgmaj_1 last.
+- A cell whose gate-contact row sits off the library's 1.36 um (xnx8_1 with 0.90 um
+  pfets had it at 1.245 um) leaves an NPC neck beside its neighbour (npc.1 in the block).
+  New cells keep the row at 1.36 um until the abutment rule (issue 10) settles the bands.
+
 ## Generator capabilities added for M2
 
 - Per-device widths in a strip: a gate token `net@<um>`. The diffusion steps beside that

@@ -14,23 +14,23 @@ XOR-XNOR module, X = A xor B, XN = !(A xor B).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00762 | 0.00768 |
-| B | input | 0.00752 | 0.00753 |
+| A | input | 0.00756 | 0.00761 |
+| B | input | 0.00761 | 0.00761 |
 | X | output | - | - |
 | XN | output | - | - |
 
-Leakage (average over input states): 0.0148 nW at tt_027C_1v80, 0.0531 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0148 nW at tt_027C_1v80, 0.0524 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.321 / 0.315 | 0.255 / 0.271 | 0.0477 / 0.0030 | - | - | - |
-| A->X | ss_125C_1v60 | 0.468 / 0.856 | 0.371 / 0.658 | 0.0387 / 0.0026 | - | - | - |
-| B->X | tt_027C_1v80 | 0.320 / 0.314 | 0.255 / 0.271 | 0.0475 / 0.0044 | - | - | - |
-| B->X | ss_125C_1v60 | 0.474 / 0.852 | 0.372 / 0.658 | 0.0381 / 0.0038 | - | - | - |
-| A->XN | tt_027C_1v80 | 0.287 / 0.129 | 0.467 / 0.114 | 0.0322 / 0.0135 | - | - | - |
-| A->XN | ss_125C_1v60 | 0.638 / 0.179 | 0.994 / 0.191 | 0.0256 / 0.0126 | - | - | - |
-| B->XN | tt_027C_1v80 | 0.303 / 0.130 | 0.466 / 0.115 | 0.0334 / 0.0133 | - | - | - |
-| B->XN | ss_125C_1v60 | 0.637 / 0.188 | 0.992 / 0.191 | 0.0266 / 0.0121 | - | - | - |
+| A->X | tt_027C_1v80 | 0.322 / 0.315 | 0.255 / 0.271 | 0.0480 / 0.0025 | - | - | - |
+| A->X | ss_125C_1v60 | 0.470 / 0.857 | 0.372 / 0.658 | 0.0388 / 0.0022 | - | - | - |
+| B->X | tt_027C_1v80 | 0.320 / 0.319 | 0.256 / 0.272 | 0.0479 / 0.0039 | - | - | - |
+| B->X | ss_125C_1v60 | 0.475 / 0.862 | 0.372 / 0.659 | 0.0385 / 0.0033 | - | - | - |
+| A->XN | tt_027C_1v80 | 0.322 / 0.130 | 0.470 / 0.115 | 0.0317 / 0.0138 | - | - | - |
+| A->XN | ss_125C_1v60 | 0.639 / 0.180 | 1.001 / 0.192 | 0.0252 / 0.0127 | - | - | - |
+| B->XN | tt_027C_1v80 | 0.335 / 0.130 | 0.471 / 0.116 | 0.0328 / 0.0138 | - | - | - |
+| B->XN | ss_125C_1v60 | 0.639 / 0.188 | 1.001 / 0.193 | 0.0261 / 0.0125 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
