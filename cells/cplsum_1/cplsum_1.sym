@@ -5,7 +5,7 @@
 # VDD - Vtn, and the low threshold keeps that level well above the output inverter's
 # switching point. A level-restoring pfet gated by S pulls PN the rest of the way to
 # VPWR once S has fallen (no wider than the pass nfets, which win when PN falls). The
-# output inverter is skewed (n 0.72, p 0.50) so PN's reduced high level switches it
+# output inverter is skewed (n 0.65, p 0.50) so PN's reduced high level switches it
 # early. 7 devices.
 # n: the CIN inverter and the output inverter sharing VGND; one pitch apart, the lvt
 #    pass pair CIN-[H]-PN-[HN]-CINN (lvtn keeps 0.76 um from the cell sides).
@@ -14,6 +14,6 @@
 cell gatelabs__cplsum_1
 template unithd
 pins H:in HN:in CIN:in S:out
-strip n w=0.52 : CINN CIN VGND PN@0.72 S
-strip n.lvt w=0.58 : . . . . . . . . CIN H PN HN CINN
+strip n w=0.52 : CINN CIN VGND PN@0.65 S
+strip n.lvt w=0.50 : . . . . . . . . CIN H PN HN CINN
 strip p w=0.64 : CINN CIN VPWR PN@0.50 S . . . . . . . PN S@0.64 VPWR

@@ -9,7 +9,7 @@ XMPA M A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * feedback pfet: restores XN = 1 when A = B = 1 (SUM = 0)
 XMPF XN SUM VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
 * SUM = !XN
-XMNS SUM XN VGND VNB sky130_fd_pr__nfet_01v8 w=0.72 l=0.15
+XMNS SUM XN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMPS SUM XN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.50 l=0.15
 * COUT = XN ? A : 0: transmission gate passing A, pull-down while SUM = 1
 XMNT COUT XN A VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15

@@ -7,10 +7,10 @@
 #    with the TG nfet A-[XN]-COUT and the pull-down COUT-[SUM]-VGND.
 # p: the SUM inverter, the feedback pfet, the A.B stack over the pass pair, and the TG
 #    pfet A-[SUM]-COUT over the pull-down's gate column.
-# The SUM inverter is skewed (n 0.72, p 0.50) so XN's reduced high level (VDD - Vtn
+# The SUM inverter is skewed (n 0.65, p 0.50) so XN's reduced high level (VDD - Vtn
 # before the feedback pfet, w 0.52, finishes it) switches it early.
 cell gatelabs__ha_1
 template unithd
 pins A:in B:in SUM:out COUT:out
-strip n w=0.52 : SUM XN@0.72 VGND . . . B A XN B A XN COUT SUM VGND
+strip n w=0.52 : SUM XN@0.65 VGND . . . B A XN B A XN COUT SUM VGND
 strip p w=0.64 : SUM XN@0.50 VPWR SUM@0.52 XN B ~M A VPWR . . . A SUM COUT

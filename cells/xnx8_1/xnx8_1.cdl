@@ -4,11 +4,11 @@
 XMNA XN A B VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMNB XN B A VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 * pfet stack: XN = 1 when A = B = 0
-XMPA XN A M VPB sky130_fd_pr__pfet_01v8_hvt w=0.80 l=0.15
-XMPB M B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.80 l=0.15
+XMPA XN A M VPB sky130_fd_pr__pfet_01v8_hvt w=0.75 l=0.15
+XMPB M B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.75 l=0.15
 * feedback pfet: restores XN = 1 when A = B = 1 (X = 0)
 XMPF XN X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
 * output inverter X = !XN
-XMNX X XN VGND VNB sky130_fd_pr__nfet_01v8 w=0.72 l=0.15
+XMNX X XN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMPX X XN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.50 l=0.15
 .ENDS

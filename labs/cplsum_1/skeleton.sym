@@ -6,6 +6,6 @@
 cell gatelabs__cplsum_1
 template unithd
 pins H:in HN:in CIN:in S:out
-strip n w=0.52 : CINN CIN VGND PN@0.72 S
-strip n.lvt w=0.58 : . . . . . . . . CIN H PN HN CINN
+strip n w=0.52 : CINN CIN VGND PN@0.65 S
+strip n.lvt w=0.50 : . . . . . . . . CIN H PN HN CINN
 strip p w=0.64 : CINN CIN VPWR PN@0.50 S . . . . . . . PN S@0.64 VPWR

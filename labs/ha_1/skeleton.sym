@@ -7,5 +7,5 @@
 cell gatelabs__ha_1
 template unithd
 pins A:in B:in SUM:out COUT:out
-strip n w=0.52 : SUM XN@0.72 VGND . . . B A XN B A XN COUT SUM VGND
+strip n w=0.52 : SUM XN@0.65 VGND . . . B A XN B A XN COUT SUM VGND
 strip p w=0.64 : SUM XN@0.50 VPWR SUM@0.52 XN B ~M A VPWR . . . A SUM COUT

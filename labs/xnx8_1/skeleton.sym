@@ -5,5 +5,5 @@
 cell gatelabs__xnx8_1
 template unithd
 pins A:in B:in X:out XN:out
-strip n w=0.52 : X XN@0.72 VGND . . . A B XN A B
-strip p w=0.64 : X XN@0.50 VPWR X@0.52 XN A@0.80 ~M B@0.80 VPWR . .
+strip n w=0.52 : X XN@0.65 VGND . . . A B XN A B
+strip p w=0.64 : X XN@0.50 VPWR X@0.52 XN A@0.75 ~M B@0.75 VPWR . .

@@ -25,7 +25,7 @@ VDD - Vtn to VDD at A = B = 1; an inverter drives X = !XN. That is seven devices
 fewer than the eight-transistor module (pass pfets plus an nfet stack for X). The
 classic module leaves X at about |Vtp| when A = B = 0. The inverter and the feedback pfet
 make both outputs full swing, so no reduced swing had to be stated. The X inverter is
-skewed (n 0.72, p 0.50) so that XN's reduced high level switches it early.
+skewed (n 0.65, p 0.50) so that XN's reduced high level switches it early.
 
 **ha_1** is the xnx8_1 module plus three devices for the carry. While A = B, COUT = A, so a
 transmission gate (nfet gated by XN, pfet by SUM) passes A. While A != B, an nfet gated by
@@ -50,7 +50,15 @@ things showed up on the way:
   the damaged run, so it is left out, and the block keeps tgmaj_1 last.
 - A cell whose gate-contact row sits off the library's 1.36 um (xnx8_1 with 0.90 um
   pfets had it at 1.245 um) leaves an NPC neck beside its neighbour (npc.1 in the block).
-  New cells keep the row at 1.36 um until the abutment rule (issue 10) settles the bands.
+  On this branch the new cells keep the row at 1.36 um. The abutment rule (issue 10) on
+  main now draws a fixed NPC band, which also caps nfets at 0.65 um; the new cells keep
+  to that cap (lvt pass nfets 0.50 um).
+- When this branch meets main's abutment rule, `Layout::edge_rule_breaks` will reject
+  cplsum_1's hvtp. The template band is cut by an inner hole, so its two pieces touch
+  the side edges without being the full-width band. The band's profile at each edge is
+  unchanged (the hole keeps an hvtp width inside each side), so the rule should accept
+  pieces that equal the band within the keep-back of each edge. Without the hole, lvtn.9
+  limits lvt nfets to 0.32 um, below the library's 0.36 um.
 
 ## Generator capabilities added for M2
 

@@ -18,8 +18,8 @@ so it must reach full swing (the reference reaches the rails at both corners).
 
 Start from the skeleton in this folder:
 
-- `skeleton.sym`: the reference's seven devices placed (n w=0.52, lvt pass nfets w=0.58,
-  p w=0.64, output inverter n 0.72 / p 0.50, restorer pfet w=0.64, L=0.15). n: the CIN
+- `skeleton.sym`: the reference's seven devices placed (n w=0.52, lvt pass nfets w=0.50,
+  p w=0.64, output inverter n 0.65 / p 0.50, restorer pfet w=0.64, L=0.15). n: the CIN
   inverter and the output inverter sharing VGND, then one pitch apart the lvt pass pair
   CIN-H-PN-HN-CINN (kept 0.76 um from the cell sides for its lvtn); p: the two
   inverters' pfets, and the restorer PN-S-VPWR beyond the pass pair's gates.

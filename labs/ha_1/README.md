@@ -19,7 +19,7 @@ reference reaches the rails at both corners).
 Start from the skeleton in this folder:
 
 - `skeleton.sym`: the reference's ten devices placed (n w=0.52, p w=0.64; the SUM
-  inverter n 0.72 / p 0.50, the feedback pfet 0.52; L=0.15). n: the SUM inverter, then one pitch apart the pass pair B-A-XN-B-A,
+  inverter n 0.65 / p 0.50, the feedback pfet 0.52; L=0.15). n: the SUM inverter, then one pitch apart the pass pair B-A-XN-B-A,
   which shares A with the TG nfet A-XN-COUT and the pull-down COUT-SUM-VGND; p: the SUM
   inverter, the feedback pfet, the stack XN-B-A-VPWR (middle uncontacted) over the pass
   pair's gates, and the TG pfet A-SUM-COUT.

@@ -19,7 +19,7 @@ reference reaches the rails at both corners).
 Start from the skeleton in this folder:
 
 - `skeleton.sym`: the reference's seven devices placed (n w=0.52, p w=0.64; the X
-  inverter n 0.72 / p 0.50, the feedback pfet 0.52, the stack pfets 0.80; L=0.15). n: the X inverter, then one pitch apart the pass pair A-B-XN-A-B; p:
+  inverter n 0.65 / p 0.50, the feedback pfet 0.52, the stack pfets 0.75; L=0.15). n: the X inverter, then one pitch apart the pass pair A-B-XN-A-B; p:
   the X inverter, the feedback pfet VPWR-X-XN and the stack XN-A-B-VPWR over the pass
   pair's gate columns (stack middle uncontacted).
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
