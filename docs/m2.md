@@ -12,9 +12,9 @@ every input vector on the R+C extraction at tt 27 C and ss 125 C.
 
 | cell | devices | sites | goal | worst delay tt / ss (ns) | swing |
 |---|---|---|---|---|---|
-| xnx8_1 | 7 | 7 | <= 7 | 0.32 / 0.86 (A->X fall) | full at both corners |
-| ha_1 | 10 | 9 | <= 10 | 0.40 / 1.07 (B->SUM fall) | full at both corners |
-| cplsum_1 | 7 (2 lvt) | 9 | - (7 as the TG version) | 0.39 / 0.74 (CIN->S fall) | full at both corners |
+| xnx8_1 | 7 | 7 | <= 7 | 0.35 / 0.92 (B->XN rise / B->X fall) | full at both corners |
+| ha_1 | 10 | 9 | <= 10 | 0.42 / 1.15 (B->SUM fall) | full at both corners |
+| cplsum_1 | 7 (2 lvt) | 9 | - (7 as the TG version) | 0.40 / 0.82 (CIN->S rise / fall) | full at both corners |
 | fa16_1 | 15 (drawn) | 14 (drawn) | <= 16 | - | not delivered: does not route |
 | fa28_1 | 28 | 17 (drawn) | <= 16 | - | not delivered: does not route |
 | fa28_2 | 28 | 18 (planned) | <= 18 | - | not delivered |
@@ -36,7 +36,7 @@ through the gate.
 CINN, and two nfet_01v8_lvt pass devices selected by H and HN drive PN = !S. An output
 inverter drives S, and a pfet gated by S restores PN's high level. Compared with the TG
 version it uses 7 devices instead of 8 and is 2 sites wider. It is slower at ss 125 C
-(worst 0.74 ns against 0.40 ns): PN rises only through an nfet. The width comes from the
+(worst 0.82 ns against 0.40 ns): PN rises only through an nfet. The width comes from the
 lvtn rules, which the generator keeps inside the cell (below).
 
 The allcells block with the two new cells placed before tgmaj_1 (`cells.txt`) passes

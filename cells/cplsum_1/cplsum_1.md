@@ -14,21 +14,21 @@ CPL sum of the hybrid adder, S = H xor CIN.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| CIN | input | 0.00853 | 0.00844 |
-| H | input | 0.00111 | 0.00108 |
-| HN | input | 0.00060 | 0.00060 |
+| CIN | input | 0.00831 | 0.00828 |
+| H | input | 0.00101 | 0.00098 |
+| HN | input | 0.00058 | 0.00058 |
 | S | output | - | - |
 
-Leakage (average over input states): 0.0194 nW at tt_027C_1v80, 0.1129 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0190 nW at tt_027C_1v80, 0.1029 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 Kit: `sky130_fd_sc_hd__xor2_1` (S = H xor CIN) from its Liberty at tt_025C_1v80 and ss_100C_1v60, same point.
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| CIN->S | tt_027C_1v80 | 0.389 / 0.335 | 0.271 / 0.194 | 0.0587 / 0.0082 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
-| CIN->S | ss_125C_1v60 | 0.655 / 0.736 | 0.406 / 0.464 | 0.0480 / 0.0072 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
-| H->S | tt_027C_1v80 | 0.366 / 0.290 | 0.271 / 0.194 | 0.0557 / -0.0015 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
-| H->S | ss_125C_1v60 | 0.614 / 0.669 | 0.406 / 0.464 | 0.0494 / -0.0014 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
+| CIN->S | tt_027C_1v80 | 0.398 / 0.358 | 0.272 / 0.216 | 0.0588 / 0.0073 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
+| CIN->S | ss_125C_1v60 | 0.692 / 0.821 | 0.409 / 0.523 | 0.0500 / 0.0065 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
+| H->S | tt_027C_1v80 | 0.379 / 0.317 | 0.272 / 0.216 | 0.0565 / -0.0022 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
+| H->S | ss_125C_1v60 | 0.653 / 0.760 | 0.409 / 0.522 | 0.0514 / -0.0018 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.

@@ -14,23 +14,23 @@ Half adder, SUM = A xor B, COUT = A.B.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01184 | 0.01218 |
-| B | input | 0.00866 | 0.00875 |
+| A | input | 0.01183 | 0.01219 |
+| B | input | 0.00859 | 0.00868 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
-Leakage (average over input states): 0.0208 nW at tt_027C_1v80, 0.0752 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0208 nW at tt_027C_1v80, 0.0748 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.394 / 0.259 | 0.182 / 0.285 | -0.0139 / 0.0227 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.931 / 0.392 | 0.261 / 0.422 | -0.0105 / 0.0192 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.396 / 0.318 | 0.182 / 0.079 | -0.0113 / 0.0220 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.937 / 0.482 | 0.261 / 0.124 | -0.0085 / 0.0185 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.363 / 0.383 | 0.312 / 0.330 | 0.0604 / 0.0100 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.539 / 1.059 | 0.453 / 0.810 | 0.0492 / 0.0082 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.373 / 0.385 | 0.312 / 0.329 | 0.0603 / 0.0074 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.548 / 1.066 | 0.453 / 0.809 | 0.0489 / 0.0060 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.410 / 0.257 | 0.183 / 0.284 | -0.0141 / 0.0225 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.978 / 0.389 | 0.263 / 0.419 | -0.0106 / 0.0190 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.412 / 0.316 | 0.183 / 0.079 | -0.0116 / 0.0218 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.984 / 0.479 | 0.263 / 0.124 | -0.0086 / 0.0183 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.361 / 0.412 | 0.311 / 0.356 | 0.0602 / 0.0097 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.535 / 1.140 | 0.451 / 0.868 | 0.0491 / 0.0080 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.372 / 0.415 | 0.311 / 0.356 | 0.0601 / 0.0071 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.545 / 1.148 | 0.451 / 0.868 | 0.0487 / 0.0057 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.

@@ -14,23 +14,23 @@ XOR-XNOR module, X = A xor B, XN = !(A xor B).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00756 | 0.00761 |
-| B | input | 0.00761 | 0.00761 |
+| A | input | 0.00744 | 0.00749 |
+| B | input | 0.00746 | 0.00746 |
 | X | output | - | - |
 | XN | output | - | - |
 
-Leakage (average over input states): 0.0148 nW at tt_027C_1v80, 0.0524 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0148 nW at tt_027C_1v80, 0.0516 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.322 / 0.315 | 0.255 / 0.271 | 0.0480 / 0.0025 | - | - | - |
-| A->X | ss_125C_1v60 | 0.470 / 0.857 | 0.372 / 0.658 | 0.0388 / 0.0022 | - | - | - |
-| B->X | tt_027C_1v80 | 0.320 / 0.319 | 0.256 / 0.272 | 0.0479 / 0.0039 | - | - | - |
-| B->X | ss_125C_1v60 | 0.475 / 0.862 | 0.372 / 0.659 | 0.0385 / 0.0033 | - | - | - |
-| A->XN | tt_027C_1v80 | 0.322 / 0.130 | 0.470 / 0.115 | 0.0317 / 0.0138 | - | - | - |
-| A->XN | ss_125C_1v60 | 0.639 / 0.180 | 1.001 / 0.192 | 0.0252 / 0.0127 | - | - | - |
-| B->XN | tt_027C_1v80 | 0.335 / 0.130 | 0.471 / 0.116 | 0.0328 / 0.0138 | - | - | - |
-| B->XN | ss_125C_1v60 | 0.639 / 0.188 | 1.001 / 0.193 | 0.0261 / 0.0125 | - | - | - |
+| A->X | tt_027C_1v80 | 0.320 / 0.338 | 0.255 / 0.291 | 0.0475 / 0.0021 | - | - | - |
+| A->X | ss_125C_1v60 | 0.466 / 0.920 | 0.371 / 0.703 | 0.0384 / 0.0018 | - | - | - |
+| B->X | tt_027C_1v80 | 0.318 / 0.342 | 0.254 / 0.292 | 0.0474 / 0.0033 | - | - | - |
+| B->X | ss_125C_1v60 | 0.470 / 0.924 | 0.371 / 0.704 | 0.0380 / 0.0028 | - | - | - |
+| A->XN | tt_027C_1v80 | 0.338 / 0.129 | 0.480 / 0.114 | 0.0313 / 0.0133 | - | - | - |
+| A->XN | ss_125C_1v60 | 0.647 / 0.179 | 1.038 / 0.190 | 0.0249 / 0.0123 | - | - | - |
+| B->XN | tt_027C_1v80 | 0.351 / 0.129 | 0.481 / 0.115 | 0.0323 / 0.0133 | - | - | - |
+| B->XN | ss_125C_1v60 | 0.648 / 0.186 | 1.037 / 0.191 | 0.0257 / 0.0120 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
