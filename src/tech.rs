@@ -220,6 +220,9 @@ pub struct Rules {
     pub licon_gate_space: i64,
     /// licon.14: poly licon to diff spacing.
     pub poly_licon_diff_space: i64,
+    /// licon.9 + psdm.5a: poly licon to p diffusion (licon to psdm 0.11, psdm around pdiff
+    /// 0.125); Magic checks the sum.
+    pub poly_licon_pdiff_space: i64,
     /// licon.15: npc enclosure of poly licon.
     pub npc_encl_licon: i64,
     /// li.1: li1 width.
@@ -271,6 +274,14 @@ pub struct Rules {
     /// nwell.1 / nwell.2a: nwell width and spacing.
     pub nwell_width: i64,
     pub nwell_space: i64,
+    /// lvtn.4b: lvtn enclosure of a gate.
+    pub lvtn_encl_gate: i64,
+    /// lvtn.9: lvtn to hvtp spacing.
+    pub lvtn_hvtp_space: i64,
+    /// lvtn.13: lvtn minimum area (nm^2).
+    pub lvtn_min_area: i64,
+    /// hvtp.3: hvtp enclosure of a pfet gate.
+    pub hvtp_encl_pfet: i64,
     /// Library rule (not a kit rule): nfet width at least 0.36 um.
     pub nfet_min_w: i64,
     /// Library rule: gate length at least 0.15 um.
@@ -295,6 +306,7 @@ pub const RULES: Rules = Rules {
     poly_encl_licon_end: 80,
     licon_gate_space: 55,
     poly_licon_diff_space: 190,
+    poly_licon_pdiff_space: 235,
     npc_encl_licon: 100,
     li_width: 170,
     li_space: 170,
@@ -322,9 +334,21 @@ pub const RULES: Rules = Rules {
     npc_diff_licon_space: 90,
     nwell_width: 840,
     nwell_space: 1270,
+    lvtn_encl_gate: 180,
+    lvtn_hvtp_space: 380,
+    lvtn_min_area: 265_000,
+    hvtp_encl_pfet: 180,
     nfet_min_w: 360,
     min_l: 150,
 };
+
+/// Rail-side edge of an nfet_01v8_lvt strip's diffusion in a row whose nfets start at
+/// `ndiff_base`: raised so the lvtn around it (lvtn.4b) keeps half of lvtn.2 from the rail
+/// line. A mirrored row's lvtn then stays lvtn.2 apart, and since kit cells draw no lvtn,
+/// any neighbour's lvtn is at least as far away. The lvtn never reaches a cell edge.
+pub fn lvt_ndiff_base(ndiff_base: i64) -> i64 {
+    ndiff_base.max(RULES.implant_space / 2 + RULES.lvtn_encl_gate)
+}
 
 /// A cell template: the fixed frame every cell of a row kind is drawn in.
 #[derive(Debug, Clone)]

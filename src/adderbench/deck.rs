@@ -7,7 +7,6 @@
 //! over the whole pattern, written out with `wrdata` for [`super::measure`].
 use super::cells::BenchCell;
 use super::SweepPoint;
-use crate::charz::deck::model_includes;
 use anyhow::{bail, Result};
 use std::fmt::Write;
 
@@ -58,10 +57,7 @@ pub fn render(
     let stop = slots as f64 * slot_s;
     let mut d = String::new();
     writeln!(d, "* gatelabs M2 bench: {} at {}", cell.subckt.name, point.name())?;
-    writeln!(d, ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1")?;
-    for file in model_includes(&point.corner) {
-        writeln!(d, ".include \"{}\"", file.display())?;
-    }
+    d.push_str(&crate::models::spice_models(&point.corner));
     writeln!(d, "{buffer_subckt}")?;
     writeln!(d, "{}", cell.subckt.text)?;
     writeln!(d, ".temp {}", point.corner.temperature_c)?;
