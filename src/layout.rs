@@ -512,7 +512,13 @@ impl Layout {
         for edge in tech::EDGE_LAYERS {
             for s in self.shapes.iter().filter(|s| s.layer == edge.layer) {
                 let r = s.rect;
-                let band = bands.iter().any(|&(layer, y0, y1, past)| layer == edge.layer && r == Rect::new(-past, y0, self.width + past, y1));
+                // A piece of a band (a band with an inner hole) keeps the band's profile at
+                // the edge it reaches if it runs at least the keep-back distance inward.
+                let band = bands.iter().any(|&(layer, y0, y1, past)| {
+                    let from_left = r.x0 == -past && r.x1 >= edge.keepback;
+                    let from_right = r.x1 == self.width + past && r.x0 <= self.width - edge.keepback;
+                    layer == edge.layer && r.y0 == y0 && r.y1 == y1 && (from_left || from_right)
+                });
                 let kept_back = r.x0 >= edge.keepback && r.x1 <= self.width - edge.keepback;
                 if !band && !kept_back {
                     breaks.push(format!("{} shape {r:?} is neither a template band nor {} um inside the side edges", edge.layer.name(), edge.keepback as f64 / 1e3));
@@ -582,6 +588,23 @@ mod tests {
     }
 
     #[test]
+    fn a_band_with_an_inner_hole_passes_but_a_stub_at_the_edge_is_caught() {
+        let mut l = tg();
+        let keepback = tech::edge_layer(Layer::Hvtp).keepback;
+        let band = l.shapes.iter().position(|s| s.layer == Layer::Hvtp).expect("hvtp band");
+        let b = l.shapes[band].rect;
+        let cut = |x0, x1| Shape { layer: Layer::Hvtp, rect: Rect::new(x0, b.y0, x1, b.y1), net: None };
+        l.shapes[band] = cut(b.x0, keepback);
+        l.shapes.push(cut(l.width - keepback, b.x1));
+        assert_eq!(l.edge_rule_breaks(), Vec::<String>::new());
+        // A piece narrower than the keep-back leaves a stub the neighbour's band necks on.
+        l.shapes[band] = cut(b.x0, keepback - 5);
+        let breaks = l.edge_rule_breaks();
+        assert_eq!(breaks.len(), 1, "{breaks:?}");
+        assert!(breaks[0].starts_with("hvtp shape"), "{breaks:?}");
+    }
+
+    #[test]
     fn everything_is_on_the_manufacturing_grid() {
         for s in tg().shapes {
             for v in [s.rect.x0, s.rect.y0, s.rect.x1, s.rect.y1] {
@@ -608,7 +631,7 @@ mod tests {
         let pad = l.shapes.iter().find(|s| s.layer == Layer::Licon1 && s.net.as_deref() == Some("A") && s.rect.y0 > base + 640).unwrap();
         assert!(pad.rect.y0 - (base + 640) >= RULES.poly_licon_diff_space);
         // A wide pfet keeps the gate contacts licon.9 + psdm.5a away.
-        let wide = symbolic::parse("cell gatelabs__x\npins A Y\nstrip n w=0.72 : Y A VGND\nstrip p w=0.64 : Y A@0.90 VPWR\n", Path::new("p.sym")).unwrap();
+        let wide = symbolic::parse("cell gatelabs__x\npins A Y\nstrip n w=0.60 : Y A VGND\nstrip p w=0.64 : Y A@0.90 VPWR\n", Path::new("p.sym")).unwrap();
         let l2 = generate(&wide).unwrap();
         let pad = l2.shapes.iter().find(|s| s.layer == Layer::Licon1 && s.net.as_deref() == Some("A")).unwrap();
         assert!(tech::unithd().rows[0].pdiff_base - 900 - pad.rect.y1 >= RULES.poly_licon_pdiff_space, "{:?}", pad.rect);

@@ -443,7 +443,9 @@ pub struct EdgeLayer {
 /// beside kit cells). So on these layers a cell draws exactly the template's bands
 /// ([`Template::implants`], [`Template::nwells`]) across its full width, at the heights
 /// most kit cells show at their side edges, and keeps every other shape `keepback`
-/// inside both side edges.
+/// inside both side edges. A band may have an inner hole (hvtp over lvt nfets) as long as
+/// each piece reaching an edge keeps the band's heights for `keepback` inward, so the
+/// edge profile a neighbour sees is the band's.
 ///
 /// Kit evidence, side edges of the 437 framed `sky130_fd_sc_hd` cells (the rest of each
 /// count is mostly double-height cells and taps; `abut_screen.py` checks all of them):
