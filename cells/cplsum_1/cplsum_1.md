@@ -37,14 +37,14 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| CIN->S | `!H` | positive_unate | tt_027C_1v80 | 0.235 / 0.269 | 0.184 / 0.082 |
-| CIN->S | `!H` | positive_unate | ss_125C_1v60 | 0.340 / 0.389 | 0.258 / 0.126 |
-| CIN->S | `H` | negative_unate | tt_027C_1v80 | 0.214 / 0.144 | 0.183 / 0.069 |
-| CIN->S | `H` | negative_unate | ss_125C_1v60 | 0.290 / 0.206 | 0.256 / 0.101 |
-| H->S | `!CIN` | positive_unate | tt_027C_1v80 | 0.215 / 0.276 | 0.183 / 0.082 |
-| H->S | `!CIN` | positive_unate | ss_125C_1v60 | 0.301 / 0.401 | 0.256 / 0.126 |
-| H->S | `CIN` | negative_unate | tt_027C_1v80 | 0.231 / 0.177 | 0.184 / 0.065 |
-| H->S | `CIN` | negative_unate | ss_125C_1v60 | 0.338 / 0.243 | 0.258 / 0.101 |
+| CIN->S | `!H` | positive_unate | tt_027C_1v80 | 0.398 / 0.358 | 0.272 / 0.216 |
+| CIN->S | `!H` | positive_unate | ss_125C_1v60 | 0.692 / 0.821 | 0.409 / 0.522 |
+| CIN->S | `H` | negative_unate | tt_027C_1v80 | 0.307 / 0.240 | 0.258 / 0.216 |
+| CIN->S | `H` | negative_unate | ss_125C_1v60 | 0.454 / 0.687 | 0.377 / 0.523 |
+| H->S | `!CIN` | positive_unate | tt_027C_1v80 | 0.296 / 0.317 | 0.257 / 0.216 |
+| H->S | `!CIN` | positive_unate | ss_125C_1v60 | 0.448 / 0.760 | 0.377 / 0.522 |
+| H->S | `CIN` | negative_unate | tt_027C_1v80 | 0.379 / 0.313 | 0.272 / 0.216 |
+| H->S | `CIN` | negative_unate | ss_125C_1v60 | 0.653 / 0.754 | 0.409 / 0.522 |
 
 **CIN->S is non_unate** in this cell. Simulation of each side state gives positive_unate when `!H`, negative_unate when `H`: by the function `S = (!CIN&H)|(CIN&!H)`, with `!H` a rising CIN takes S from 0 to 1, and with `H` a rising CIN takes S from 1 to 0. Which way S moves on an edge of CIN depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists B->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
 

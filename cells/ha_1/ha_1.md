@@ -34,3 +34,24 @@ Leakage (average over input states): 0.0208 nW at tt_027C_1v80, 0.0748 nW at ss_
 | B->SUM | ss_125C_1v60 | 0.545 / 1.148 | 0.451 / 0.868 | 0.0487 / 0.0057 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.410 / 0.257 | 0.183 / 0.284 |
+| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.978 / 0.389 | 0.263 / 0.419 |
+| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.412 / 0.316 | 0.183 / 0.079 |
+| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.984 / 0.479 | 0.263 / 0.124 |
+| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.360 / 0.327 | 0.311 / 0.101 |
+| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.535 / 0.479 | 0.451 / 0.153 |
+| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.361 / 0.412 | 0.297 / 0.356 |
+| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.532 / 1.140 | 0.431 / 0.868 |
+| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.354 / 0.310 | 0.294 / 0.101 |
+| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.525 / 0.450 | 0.427 / 0.153 |
+| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.372 / 0.415 | 0.311 / 0.356 |
+| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.545 / 1.148 | 0.451 / 0.868 |
+
+**A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `SUM = (!A&B)|(A&!B)`, with `!B` a rising A takes SUM from 0 to 1, and with `B` a rising A takes SUM from 1 to 0. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
+
+**B->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!A`, negative_unate when `A`: by the function `SUM = (!A&B)|(A&!B)`, with `!A` a rising B takes SUM from 0 to 1, and with `A` a rising B takes SUM from 1 to 0. Which way SUM moves on an edge of B depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.

@@ -34,3 +34,32 @@ Leakage (average over input states): 0.0148 nW at tt_027C_1v80, 0.0516 nW at ss_
 | B->XN | ss_125C_1v60 | 0.648 / 0.186 | 1.037 / 0.191 | 0.0257 / 0.0120 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A->X | `!B` | positive_unate | tt_027C_1v80 | 0.310 / 0.246 | 0.254 / 0.079 |
+| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.457 / 0.350 | 0.370 / 0.120 |
+| A->X | `B` | negative_unate | tt_027C_1v80 | 0.320 / 0.338 | 0.255 / 0.291 |
+| A->X | `B` | negative_unate | ss_125C_1v60 | 0.466 / 0.920 | 0.371 / 0.703 |
+| B->X | `!A` | positive_unate | tt_027C_1v80 | 0.318 / 0.261 | 0.254 / 0.078 |
+| B->X | `!A` | positive_unate | ss_125C_1v60 | 0.470 / 0.374 | 0.371 / 0.119 |
+| B->X | `A` | negative_unate | tt_027C_1v80 | 0.317 / 0.342 | 0.254 / 0.292 |
+| B->X | `A` | negative_unate | ss_125C_1v60 | 0.461 / 0.924 | 0.370 / 0.704 |
+| A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.338 / 0.124 | 0.315 / 0.111 |
+| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.455 / 0.176 | 0.464 / 0.182 |
+| A->XN | `B` | positive_unate | tt_027C_1v80 | 0.213 / 0.129 | 0.480 / 0.114 |
+| A->XN | `B` | positive_unate | ss_125C_1v60 | 0.647 / 0.179 | 1.038 / 0.190 |
+| B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.351 / 0.129 | 0.315 / 0.115 |
+| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.477 / 0.186 | 0.464 / 0.191 |
+| B->XN | `A` | positive_unate | tt_027C_1v80 | 0.215 / 0.128 | 0.481 / 0.109 |
+| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.648 / 0.177 | 1.037 / 0.182 |
+
+**A->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `X = (!A&B)|(A&!B)`, with `!B` a rising A takes X from 0 to 1, and with `B` a rising A takes X from 1 to 0. Which way X moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
+
+**B->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!A`, negative_unate when `A`: by the function `X = (!A&B)|(A&!B)`, with `!A` a rising B takes X from 0 to 1, and with `A` a rising B takes X from 1 to 0. Which way X moves on an edge of B depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
+
+**A->XN is non_unate** in this cell. Simulation of each side state gives negative_unate when `!B`, positive_unate when `B`: by the function `XN = (!A&!B)|(A&B)`, with `!B` a rising A takes XN from 1 to 0, and with `B` a rising A takes XN from 0 to 1. Which way XN moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
+
+**B->XN is non_unate** in this cell. Simulation of each side state gives negative_unate when `!A`, positive_unate when `A`: by the function `XN = (!A&!B)|(A&B)`, with `!A` a rising B takes XN from 1 to 0, and with `A` a rising B takes XN from 0 to 1. Which way XN moves on an edge of B depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
