@@ -35,6 +35,14 @@ enum Command {
     Characterize(gatelabs::views::library::CharacterizeArgs),
     /// Write cells/<cell>/<cell>.md and .png from the characterized libraries.
     Datasheet(gatelabs::views::datasheet::DatasheetArgs),
+    /// Print the ngspice model lines (includes, .temp) of a corner for decks written by scripts.
+    SpiceModels {
+        /// tt, ss or ff (each at its own supply voltage)
+        #[arg(long)]
+        process: gatelabs::charz::corner::Process,
+        #[arg(long)]
+        temp: f64,
+    },
 }
 
 fn main() -> ExitCode {
@@ -52,6 +60,11 @@ fn main() -> ExitCode {
         Command::Grade(args) => gatelabs::grade::run(&args),
         Command::Characterize(args) => gatelabs::views::library::run_command(&args),
         Command::Datasheet(args) => gatelabs::views::datasheet::run_command(&args),
+        Command::SpiceModels { process, temp } => {
+            let corner = gatelabs::charz::corner::Corner::new(process, temp);
+            print!("{}", gatelabs::charz::deck::model_header(&corner));
+            Ok(())
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -6,7 +6,7 @@
 use serde::{Deserialize, Serialize};
 
 /// The FET model corner of the combined SKY130 models.
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize, Deserialize)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize, Deserialize, clap::ValueEnum)]
 #[serde(rename_all = "lowercase")]
 pub enum Process {
     Ff,

@@ -134,6 +134,19 @@ pub fn model_includes(corner: &Corner) -> Vec<std::path::PathBuf> {
     .collect()
 }
 
+/// The model part of a deck for `corner`: Monte-Carlo switches off, the model includes and the
+/// temperature. Decks written outside the tool (the block flows under blocks/) get it from
+/// `gatelabs spice-models`, so every simulation of the project loads the same models.
+pub fn model_header(corner: &Corner) -> String {
+    let mut h = format!("* models for {} (supply {} V)\n", corner.name(), corner.supply_volts);
+    h.push_str(".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n");
+    for file in model_includes(corner) {
+        h.push_str(&format!(".include \"{}\"\n", file.display()));
+    }
+    h.push_str(&format!(".temp {}\n", corner.temperature_c));
+    h
+}
+
 /// ngspice settings the kit asks for (its `spinit`): HSPICE/analog compatibility, no model checks.
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
 
