@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
 GATELABS := target/release/gatelabs
 
-.PHONY: all install cells check test temps bench block
+.PHONY: all install cells check test temps bench block chains
 all: install cells check
 
 install:
@@ -29,3 +29,6 @@ bench: $(GATELABS)
 
 block: cells
 	@bash blocks/allcells/run.sh
+
+chains: cells
+	@bash blocks/chains/run.sh all

@@ -1,11 +1,20 @@
 # Block-level flows (OpenROAD/ORFS on sky130hd + sign-off). Outputs under build/blocks/.
 #   make -C blocks allcells                 every row cell of ours (blocks/allcells/cells.txt): PASS/FAIL
 #   make -C blocks allcells-damaged         same with one LEF pin moved off its shape: PASS = rejected
-.PHONY: allcells allcells-damaged clean
+#   make -C blocks chains-test              4-bit ripple-carry chains (blocks/chains/chains.txt)
+#   make -C blocks chains                   every chain (4 and 8 bits)
+#   make -C blocks chains-damaged           4-bit kit chain routed with S1/S2 swapped: PASS = rejected
+.PHONY: allcells allcells-damaged chains chains-test chains-damaged clean
 RUN := $(CURDIR)/allcells/run.sh
 allcells:
 	$(RUN) real
 allcells-damaged:
 	$(RUN) damaged
+chains-test:
+	$(CURDIR)/chains/run.sh test
+chains:
+	$(CURDIR)/chains/run.sh all
+chains-damaged:
+	$(CURDIR)/chains/run.sh damaged
 clean:
 	rm -rf $(CURDIR)/../build/blocks

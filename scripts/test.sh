@@ -17,3 +17,5 @@ stage "integration tests (tools)" cargo test --release --test '*'
 stage "build every cell" make --no-print-directory cells
 stage "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real
 stage "allcells block with a damaged LEF (must be rejected)" bash blocks/allcells/run.sh damaged
+stage "4-bit ripple-carry chains (OpenROAD, sign-off, STA, post-route ngspice)" bash blocks/chains/run.sh test
+stage "4-bit chain routed with swapped sums (must be rejected)" bash blocks/chains/run.sh damaged

@@ -3,6 +3,7 @@
 then sign-off of the merged 6_final.gds: Magic DRC (drc(full)), KLayout kit deck, Magic extraction +
 netgen LVS against OpenROAD's powered netlist, OpenSTA with our Liberty.
 
+The ORFS and sign-off steps are shared with the other blocks (blocks/common/blockflow.py).
 Every verdict is parsed from tool output (ORFS, netgen and klayout exit 0 on failure).
 Exit status: 0 on PASS, 1 on FAIL. With --damage the roles flip: a LEF pin of one of our cells is
 moved off its shape and the run must FAIL in sign-off (exit 0 if it did, 1 if the damage went unseen).
@@ -16,47 +17,21 @@ read_cell_list):
 """
 import argparse
 import json
-import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ET
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "common"))
+from blockflow import (KIT, KIT_LIB, OURS, ORFS_STAGES, POWER_PINS, ROW_H, SITE_W, TIMES,  # noqa: E402
+                       damage_lef, gds_top_cells, klayout_drc, lib_cell_pins, log, magic, netgen_lvs, orfs,
+                       orfs_errors, orfs_results, orfs_route_drc, parse_lef_macro, powered_netlist, run,
+                       floorplan, write_config)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(HERE))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-FLOW = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
-PLAT = f"{FLOW}/platforms/sky130hd"
-KIT = "sky130_fd_sc_hd__"
-OURS = "gatelabs__"
-KIT_LIB = f"{PLAT}/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-KIT_SPICE = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-MAGICRC = f"{PDK}/sky130A/libs.tech/magic/sky130A.magicrc"
-KLAYOUT_DECK = f"{PDK}/sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
-NETGEN_SETUP = f"{PDK}/sky130A/libs.tech/netgen/sky130A_setup.tcl"
 DESIGN = "allcells"
-SITE_W, ROW_H = 0.46, 2.72
-POWER_PINS = {"VPWR", "VGND", "VPB", "VNB"}
-
-TIMES = []  # (stage, seconds)
-
-
-def log(msg):
-    print(msg, flush=True)
-
-
-def run(stage, cmd, logfile, cwd=None, env=None, timeout=1800):
-    """Run cmd, output into logfile; record the wall time of the stage."""
-    t0 = time.time()
-    with open(logfile, "w") as f:
-        p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=env, timeout=timeout)
-    dt = time.time() - t0
-    TIMES.append((stage, dt))
-    log(f"  [{dt:7.1f} s] {stage}  (rc={p.returncode}, log {os.path.relpath(logfile, REPO)})")
-    return p.returncode
 
 
 # ---------------------------------------------------------------------------------------------
@@ -79,50 +54,6 @@ def read_cell_list(path):
                 roles[pin] = {"in": "input", "out": "output", "io": "inout"}[k]
         cells.append((parts[0], roles))
     return cells
-
-
-def lib_cell_pins(lib_text, cell):
-    """Pin -> direction of a Liberty cell (tolerant brace walk)."""
-    m = re.search(r'^\s*cell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), lib_text, re.M)
-    if not m:
-        return None
-    depth, i = 0, m.end() - 1
-    while True:
-        c = lib_text[i]
-        depth += (c == "{") - (c == "}")
-        if depth == 0:
-            break
-        i += 1
-    body = lib_text[m.end():i]
-    pins = {}
-    for pm in re.finditer(r'\bpin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', body):
-        d = re.search(r'\bdirection\s*:\s*"?(\w+)"?', body[pm.end():pm.end() + 400])
-        pins[pm.group(1)] = d.group(1) if d else "input"
-    return pins
-
-
-def parse_lef_macro(text, name):
-    m = re.search(r"^\s*MACRO\s+%s\s*$(.*?)^\s*END\s+%s\s*$" % (re.escape(name), re.escape(name)),
-                  text, re.M | re.S)
-    if not m:
-        return None
-    body = m.group(1)
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
-    pins = {}
-    for pm in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
-        d = re.search(r"DIRECTION\s+(\w+)", pm.group(2))
-        layers = re.findall(r"LAYER\s+(\w+)", pm.group(2))
-        pins[pm.group(1)] = {"dir": d.group(1).lower() if d else "input", "layers": layers}
-    site = re.search(r"SITE\s+(\w+)", body)
-    return {"w": float(size.group(1)), "h": float(size.group(2)), "pins": pins,
-            "site": site.group(1) if site else None}
-
-
-def gds_top_cells(path):
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(path)
-    return [c.name for c in ly.top_cells()]
 
 
 def check_inputs(root, cells, lib_path):
@@ -178,72 +109,6 @@ def check_inputs(root, cells, lib_path):
 # ---------------------------------------------------------------------------------------------
 # damaged copy
 # ---------------------------------------------------------------------------------------------
-def _rects(text):
-    return [tuple(map(float, r)) for r in
-            re.findall(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", text)]
-
-
-def _overlap(a, b):
-    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-
-
-def damage_lef(src, dst, macro, pin, cell_w):
-    """Move PIN's li1 port off its real shape: all its RECTs are replaced by one 0.17 x 0.34 um
-    rectangle (a legal li1 pin) at the nearest spot inside the cell that overlaps neither the
-    pin's own shapes nor any other pin or li1 obstruction, so the router happily connects there
-    and the GDS has no li1 under the via (or the wrong one)."""
-    text = open(src).read()
-    pm = re.search(r"(^\s*PIN\s+%s\s*$)(.*?)(^\s*END\s+%s\s*$)" % (pin, pin), text, re.M | re.S)
-    if not pm:
-        sys.exit(f"damage: no PIN {pin} in {src}")
-    own = _rects(pm.group(2))
-    others = []
-    for om in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
-        if om.group(1) != pin and om.group(1) not in POWER_PINS:
-            others += _rects(om.group(2))
-    obs = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", text, re.M | re.S)
-    if obs:
-        li = re.search(r"LAYER\s+li1\s*;(.*?)(?=LAYER|\Z)", obs.group(1), re.S)
-        if li:
-            others += _rects(li.group(1))
-    # The moved pin must still be reachable: keep a via's met1 pad (0.29 um) 0.14 um
-    # clear of every met1 the LEF declares (obstructions and other pins).
-    met1 = []
-    for block in re.finditer(r"LAYER\s+met1\s*;(.*?)(?=LAYER|END)", text, re.S):
-        met1 += _rects(block.group(1))
-    cx = sum((r[0] + r[2]) / 2 for r in own) / len(own)
-    cy = sum((r[1] + r[3]) / 2 for r in own) / len(own)
-    best = None
-    w, h, g = 0.17, 0.34, 0.17  # size and clearance (li.3 spacing)
-    edge = 0.3  # away from the cell sides, so the via pad never meets a neighbour's metal
-    for i in range(int((cell_w - w - 2 * edge) / 0.01) + 1):
-        x0 = edge + i * 0.01
-        for j in range(int((ROW_H - 0.34 - h - 0.34) / 0.01) + 1):
-            y0 = 0.34 + j * 0.01
-            r = (x0, y0, x0 + w, y0 + h)
-            grown = (x0 - g, y0 - g, x0 + w + g, y0 + h + g)
-            if any(_overlap(grown, o) for o in own + others):
-                continue
-            mx, my = x0 + w / 2, y0 + h / 2
-            pad = (mx - 0.145 - 0.14, my - 0.145 - 0.14, mx + 0.145 + 0.14, my + 0.145 + 0.14)
-            if any(_overlap(pad, m) for m in met1):
-                continue
-            cost = abs(x0 + w / 2 - cx) + abs(y0 + h / 2 - cy)
-            if best is None or cost < best[0]:
-                best = (cost, r)
-    if best is None:
-        sys.exit(f"damage: no free spot in {macro} for pin {pin}")
-    r = best[1]
-    port = re.search(r"PORT\s*(.*?)\bEND\b", pm.group(2), re.S)
-    body = pm.group(2)[:port.start(1)] + \
-        f"\n      LAYER li1 ;\n        RECT {r[0]:.3f} {r[1]:.3f} {r[2]:.3f} {r[3]:.3f} ;\n    " + \
-        pm.group(2)[port.end(1):]
-    out = text[:pm.start(2)] + body + text[pm.end(2):]
-    os.makedirs(os.path.dirname(dst), exist_ok=True)
-    open(dst, "w").write(out)
-    return f"moved to li1 RECT {r[0]:.3f} {r[1]:.3f} {r[2]:.3f} {r[3]:.3f} (off all its {len(own)} real shapes)"
-
-
 # ---------------------------------------------------------------------------------------------
 # netlist
 # ---------------------------------------------------------------------------------------------
@@ -287,248 +152,9 @@ def make_netlist(cells, info, path, kit_out_buf=True):
     return len(insts), len(ports)
 
 
-def lef_width(lef_text, macro):
-    m = parse_lef_macro(lef_text, macro)
-    return m["w"] if m else None
-
-
 # ---------------------------------------------------------------------------------------------
-# ORFS
+# timing
 # ---------------------------------------------------------------------------------------------
-def write_config(work, netlist, lefs, gdss, lib, die, core):
-    cfg = f"""# generated by blocks/allcells/flow.py
-export DESIGN_NAME = {DESIGN}
-export DESIGN_NICKNAME = {DESIGN}
-export PLATFORM = sky130hd
-export SYNTH_NETLIST_FILES = {netlist}
-export VERILOG_FILES = {netlist}
-export SDC_FILE = {HERE}/constraint.sdc
-export ADDITIONAL_LEFS = {' '.join(lefs)}
-export ADDITIONAL_LIBS = {lib}
-export ADDITIONAL_GDS = {' '.join(gdss)}
-export DIE_AREA = {die}
-export CORE_AREA = {core}
-export PLACE_DENSITY = 0.35
-export DONT_BUFFER_PORTS = 1
-export PRE_FLOORPLAN_TCL = {HERE}/pre_floorplan.tcl
-export PRE_IO_PLACEMENT_TCL = {HERE}/pre_io_placement.tcl
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_REPORT_METRICS = 1
-export REMOVE_ABC_BUFFERS = 0
-export TNS_END_PERCENT = 100
-export GPL_TIMING_DRIVEN = 0
-export GPL_ROUTABILITY_DRIVEN = 0
-"""
-    path = f"{work}/config.mk"
-    open(path, "w").write(cfg)
-    return path
-
-
-def orfs(work, cfg, nproc):
-    """One `make finish` (separate stage targets re-run the whole chain: the copied netlist keeps its
-    old time stamp), then per-stage wall times from ORFS's own step logs."""
-    env = dict(os.environ)
-    env["NUM_CORES"] = str(nproc)
-    base = ["make", "-f", f"{FLOW}/Makefile", f"DESIGN_CONFIG={cfg}", f"WORK_HOME={work}/orfs",
-            f"NUM_CORES={nproc}"]
-    os.makedirs(f"{work}/logs", exist_ok=True)
-    rc = run("orfs make finish (all stages)", base + ["finish"], f"{work}/logs/orfs.log", cwd=FLOW, env=env)
-    logdir = f"{work}/orfs/logs/sky130hd/{DESIGN}/base"
-    names = {"1": "synth (netlist kept)", "2": "floorplan+tapcell+pdn", "3": "place", "4": "cts",
-             "5": "global+detail route, fill cells", "6": "finish (merge GDS, report)"}
-    sums, steps = {}, []
-    if os.path.isdir(logdir):
-        for f in sorted(os.listdir(logdir)):
-            if not f.endswith(".log"):
-                continue
-            m = None
-            for l in open(f"{logdir}/{f}", errors="replace"):
-                mm = re.match(r"Elapsed time: (?:(\d+):)?(\d+):([\d.]+)", l)
-                if mm:
-                    m = mm
-            if m:
-                sec = int(m.group(1) or 0) * 3600 + int(m.group(2)) * 60 + float(m.group(3))
-                sums[f[0]] = sums.get(f[0], 0.0) + sec
-                steps.append(f"{f[:-4]} {sec:.1f}s")
-    for k in sorted(sums):
-        log(f"    orfs {names.get(k, k)}: {sums[k]:.1f} s")
-    log("    steps: " + ", ".join(steps))
-    ORFS_STAGES[:] = [(f"  orfs {names.get(k, k)}", sums[k]) for k in sorted(sums)]
-    if rc != 0:
-        return False, f"ORFS make finish failed (rc {rc}, see logs/orfs.log)"
-    return True, ""
-
-
-ORFS_STAGES = []
-
-
-def orfs_results(work):
-    return f"{work}/orfs/results/sky130hd/{DESIGN}/base"
-
-
-def orfs_route_drc(work):
-    """Violation count of the detailed router's final report (0 if the report is empty/missing)."""
-    rpt = f"{work}/orfs/reports/sky130hd/{DESIGN}/base/5_route_drc.rpt"
-    if not os.path.isfile(rpt):
-        return 0
-    return sum(1 for l in open(rpt) if l.startswith("violation type") or l.strip().startswith("violation type"))
-
-
-def orfs_errors(work):
-    errs = []
-    for f in sorted(os.listdir(f"{work}/logs")):
-        if f.startswith("orfs"):
-            for l in open(f"{work}/logs/{f}", errors="replace"):
-                if re.match(r"\s*\[ERROR", l) or l.startswith("Error:"):
-                    errs.append(f"{f}: {l.strip()}")
-    return errs
-
-
-# ---------------------------------------------------------------------------------------------
-# sign-off
-# ---------------------------------------------------------------------------------------------
-def powered_netlist(work, res):
-    tcl = f"{work}/signoff/write_pwr.tcl"
-    open(tcl, "w").write(f"read_db {res}/6_final.odb\nwrite_verilog -include_pwr_gnd {work}/signoff/top_pwr.v\nexit\n")
-    run("openroad powered netlist", ["openroad", "-no_splash", "-exit", tcl], f"{work}/logs/write_pwr.log")
-    return os.path.isfile(f"{work}/signoff/top_pwr.v")
-
-
-def magic(work, gds):
-    so = f"{work}/signoff"
-    tcl = f"""
-set t0 [::tcl::clock::milliseconds]
-gds flatglob *VIA*
-gds flatglob *via*
-gds read {gds}
-load {DESIGN}
-select top cell
-expand
-# DRC on a flattened copy: counts errors inside and between cells once
-flatten {DESIGN}_flat
-load {DESIGN}_flat
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-set n [drc list count total]
-set fo [open {so}/magic_drc.txt w]
-puts $fo "total $n"
-foreach {{why boxes}} [drc listall why] {{
-  puts $fo "[llength $boxes]\\t$why"
-}}
-close $fo
-set t1 [::tcl::clock::milliseconds]
-puts "MAGIC_DRC_MS [expr {{$t1 - $t0}}]"
-# extraction of the hierarchical block
-load {DESIGN}
-select top cell
-cd {so}
-extract do local
-extract all
-ext2spice lvs
-ext2spice -o {so}/{DESIGN}.ext.spice
-puts "MAGIC_EXT_MS [expr {{[::tcl::clock::milliseconds] - $t1}}]"
-quit -noprompt
-"""
-    open(f"{so}/magic.tcl", "w").write(tcl)
-    run("magic drc(full) + extraction",
-        ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, f"{so}/magic.tcl"], f"{work}/logs/magic.log", cwd=so)
-    txt = open(f"{work}/logs/magic.log", errors="replace").read()
-    for k, lab in (("MAGIC_DRC_MS", "  (magic drc part)"), ("MAGIC_EXT_MS", "  (magic extraction part)")):
-        m = re.search(k + r" (\d+)", txt)
-        if m:
-            log(f"    {lab}: {int(m.group(1)) / 1000:.1f} s")
-    count, cats = None, []
-    if os.path.isfile(f"{so}/magic_drc.txt"):
-        lines = open(f"{so}/magic_drc.txt").read().splitlines()
-        count = int(lines[0].split()[1])
-        cats = lines[1:]
-    return count, cats, os.path.isfile(f"{so}/{DESIGN}.ext.spice")
-
-
-def klayout_drc(work, gds):
-    rpt = f"{work}/signoff/klayout_drc.lyrdb"
-    if os.path.exists(rpt):
-        os.remove(rpt)
-    run("klayout drc (sky130A_mr, feol+beol+offgrid)",
-        ["klayout", "-b", "-r", KLAYOUT_DECK, "-rd", f"input={gds}", "-rd", f"top_cell={DESIGN}",
-         "-rd", f"report={rpt}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=2"],
-        f"{work}/logs/klayout_drc.log")
-    if not os.path.isfile(rpt):
-        return None, {}
-    items = ET.parse(rpt).getroot().findall("./items/item")
-    cats = {}
-    for it in items:
-        c = it.findtext("category").strip("'")
-        cats[c] = cats.get(c, 0) + 1
-    return len(items), cats
-
-
-def cdl_to_spice(cdl, out):
-    """CDL -> SPICE netgen reads: M-cards with bare sky130 model names become X devices with the
-    full sky130_fd_pr__ name; CDL-only parameters dropped; w/l/m kept."""
-    lines = open(cdl).read().splitlines()
-    joined = []
-    for l in lines:
-        if l.startswith("+") and joined:
-            joined[-1] += " " + l[1:]
-        else:
-            joined.append(l)
-    res = []
-    for l in joined:
-        s = l.strip()
-        if s.startswith("*") or not s:
-            continue
-        if s[0] in "Mm":
-            toks = s.split()
-            name, nodes, model = toks[0], toks[1:5], toks[5]
-            params = [t for t in toks[6:] if t.split("=")[0].lower() in ("w", "l", "m", "nf")]
-            if not model.startswith("sky130_fd_pr__"):
-                model = "sky130_fd_pr__" + model
-            res.append(" ".join(["X" + name] + nodes + [model] + params))
-        else:
-            res.append(re.sub(r"^\.ENDS\b.*", ".ends", re.sub(r"^\.SUBCKT\b", ".subckt", s, flags=re.I), flags=re.I))
-    open(out, "w").write("\n".join(res) + "\n")
-
-
-def netgen_lvs(work, info):
-    so = f"{work}/signoff"
-    ours = []
-    for name, d in info.items():
-        out = f"{so}/ref_{name}.spice"
-        cdl_to_spice(d["cdl"], out)
-        ours.append(out)
-    script = f"""
-set c1 [readnet spice {so}/{DESIGN}.ext.spice]
-set c2 [readnet spice {KIT_SPICE}]
-""" + "".join(f"readnet spice {o} $c2\n" for o in ours) + f"""
-readnet verilog {so}/top_pwr.v $c2
-lvs "$c1 {DESIGN}" "$c2 {DESIGN}" {NETGEN_SETUP} {so}/lvs.txt -json
-"""
-    open(f"{so}/lvs.tcl", "w").write(script)
-    run("netgen lvs", ["netgen", "-batch", "source", f"{so}/lvs.tcl"], f"{work}/logs/netgen.log", cwd=so)
-    if not os.path.isfile(f"{so}/lvs.txt"):
-        return False, "no lvs.txt"
-    txt = open(f"{so}/lvs.txt", errors="replace").read()
-    final = re.findall(r"^Final result:.*$", txt, re.M)
-    ok = bool(final) and final[-1].startswith("Final result: Circuits match uniquely.") \
-        and "Property errors were found" not in txt and "failed pin matching" not in txt
-    summary = final[-1] if final else "no 'Final result' line"
-    # which circuits failed: the "Circuit 1: X | Circuit 2: X" header before each verdict
-    bad, cur = [], None
-    for l in txt.splitlines():
-        m = re.match(r"Circuit 1:\s+(\S+)\s+\|", l)
-        if m:
-            cur = m.group(1)
-        if ("do not match" in l or "failed pin matching" in l or "Property errors" in l) and cur:
-            bad.append(f"{cur}: {l.strip()}")
-    if bad:
-        summary += " | " + "; ".join(dict.fromkeys(bad))
-    return ok, summary
-
-
 def sta(work, res, lib, report):
     so = f"{work}/signoff"
     tcl = f"""
@@ -615,26 +241,20 @@ def main():
     netlist = f"{work}/{DESIGN}.v"
     n_inst, n_ports = make_netlist(cells, info, netlist, not a.no_kit_buffer)
     area = sum(info[n]["mac"]["w"] * ROW_H for n, _ in cells) + 3.0
-    # square core at ~10 % utilisation, at least 40 um so the met4/met5 PDN straps fit; ports need perimeter
-    side = max(40.0, math.sqrt(area / 0.10), n_ports * 0.7)
-    rows = math.ceil(side / ROW_H)
-    sites = math.ceil(side / SITE_W)
-    margin_x, margin_y = 10 * SITE_W, 4 * ROW_H
-    cw, ch = sites * SITE_W, rows * ROW_H
-    die = f"0 0 {cw + 2 * margin_x:.2f} {ch + 2 * margin_y:.2f}"
-    core = f"{margin_x:.2f} {margin_y:.2f} {margin_x + cw:.2f} {margin_y + ch:.2f}"
+    die, core = floorplan(area, n_ports)
     log(f"  netlist {netlist}: {n_inst} instances, {n_ports} ports; die {die}, core {core}")
-    cfg = write_config(work, netlist, [lefs[n] for n, _ in cells], [info[n]["gds"] for n, _ in cells], lib, die, core)
+    cfg = write_config(work, DESIGN, netlist, f"{HERE}/constraint.sdc", [lefs[n] for n, _ in cells],
+                       [info[n]["gds"] for n, _ in cells], [lib], die, core)
 
-    ok, why = orfs(work, cfg, a.nproc)
-    res = orfs_results(work)
+    ok, why = orfs(work, DESIGN, cfg, a.nproc)
+    res = orfs_results(work, DESIGN)
     gds = f"{res}/6_final.gds"
     checks = []  # (name, ok, detail)
     errs = orfs_errors(work)
     if not os.path.isfile(gds):
         checks.append(("orfs", False, (why + "; " if why else "no 6_final.gds; ") + "; ".join(errs[:3])))
     else:
-        rdrc = orfs_route_drc(work)
+        rdrc = orfs_route_drc(work, DESIGN)
         checks.append(("orfs", not errs, f"6_final.gds written; {len(errs)} ERROR lines" + (": " + errs[0] if errs else "")))
         checks.append(("router drc", rdrc == 0, f"{rdrc} violations in 5_route_drc.rpt"))
         # placed instances by master
@@ -644,13 +264,13 @@ def main():
         checks.append(("all cells placed", not missing, "missing " + ", ".join(missing) if missing else
                        f"{len(used)} of our cells in 6_final.v"))
 
-        count, cats, ext_ok = magic(work, gds)
+        count, cats, ext_ok = magic(work, DESIGN, gds)
         checks.append(("magic drc(full)", count == 0, f"{count} errors" + ("; " + "; ".join(cats[:6]) if cats else "")))
-        kcount, kcats = klayout_drc(work, gds)
+        kcount, kcats = klayout_drc(work, DESIGN, gds)
         checks.append(("klayout drc", kcount == 0,
                        f"{kcount} items" + ("; " + ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items())) if kcats else "")))
         if powered_netlist(work, res) and ext_ok:
-            lok, lsum = netgen_lvs(work, info)
+            lok, lsum = netgen_lvs(work, DESIGN, {n: d["cdl"] for n, d in info.items()})
         else:
             lok, lsum = False, "no extraction or no powered netlist"
         checks.append(("netgen lvs", lok, lsum))

@@ -1,0 +1,528 @@
+#!/usr/bin/env python3
+"""Ripple-carry chains: an n-bit adder of one full-adder cell (pins A B CIN SUM COUT), placed and
+routed by OpenROAD (ORFS, sky130hd), signed off, timed and simulated after routing.
+
+A block is `ripple<n>_<cell>` from one line of chains.txt (`<cell> <bits>...`). Per block:
+  1. structural netlist A0..A<n-1>, B0.., CIN -> S0..S<n-1>, COUT (bit i's COUT is bit i+1's CIN);
+  2. ORFS place and route with the kit's tap and fill cells; sign-off of the merged 6_final.gds
+     (Magic drc(full), kit KLayout deck, netgen LVS against the powered netlist) - blocks/common;
+  3. OpenSTA from Liberty with OpenRCX's SPEF at tt and ss: CIN -> COUT and worst input -> S<n-1>;
+  4. Magic RC extraction of the flat routed block; ngspice at tt 27 C 1.8 V and ss 125 C 1.6 V (model
+     lines from `gatelabs spice-models`): the carry-propagate vector (A xor B all ones, CIN rising
+     then falling) and 50 random vector pairs; every output at the end of every vector checked
+     against the Verilog model (iverilog on the same structural netlist with the cell's model);
+     CIN -> COUT delay and energy per addition measured.
+Exit 0 on PASS, 1 on FAIL; last line `RESULT: ...`. With --damage the roles flip (exit 0 only if the
+damaged copy is rejected):
+  --damage sum-swap   the netlist given to ORFS swaps S1 and S2: the layout signs off against its
+                      own netlist, and only the post-route simulation against the model can see it;
+  --damage lef        (our cells) the cell's LEF SUM pin moved off its shape, as for allcells.
+"""
+import argparse
+import json
+import math
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "common"))
+from blockflow import (KIT, KIT_LIB_DIR, KIT_SPICE, ORFS_STAGES, OURS, PDK, ROW_H, TIMES,  # noqa: E402
+                       damage_lef, floorplan, klayout_drc, lib_cell_pins, log, magic, netgen_lvs, orfs,
+                       orfs_errors, orfs_results, orfs_route_drc, parse_lef_macro, powered_netlist, run,
+                       write_config)
+
+REPO = os.path.dirname(os.path.dirname(HERE))
+FA_PINS = {"A": "input", "B": "input", "CIN": "input", "SUM": "output", "COUT": "output"}
+KIT_VERILOG = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+RANDOM_PAIRS = 50
+SEED = 14  # the issue number: the same vectors on every run
+# Input ramp 0 -> 100 % (the 20-80 % slew given to OpenSTA is 60 % of it) and output load, used
+# alike in OpenSTA and ngspice so the two delays are comparable.
+RAMP_PS = 100.0
+LOAD_PF = 0.005
+
+
+class Corner:
+    """One analysis corner: our Liberty, the kit's nearest Liberty, the simulation PVT."""
+
+    def __init__(self, name, process, temp, vdd, our_lib, kit_lib):
+        self.name, self.process, self.temp, self.vdd = name, process, temp, vdd
+        self.our_lib, self.kit_lib = our_lib, kit_lib
+
+
+# The kit has no 125 C library at 1.60 V; its ss_100C_1v60 is the nearest (stated in the report).
+CORNERS = [Corner("tt", "tt", 27, 1.80, "gatelabs__tt_027C_1v80.lib", "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+           Corner("ss", "ss", 125, 1.60, "gatelabs__ss_125C_1v60.lib", "sky130_fd_sc_hd__ss_100C_1v60.lib")]
+
+
+def read_chain_list(path):
+    """[(cell, bits)] from `<cell> <bits>...` lines; the file and line named on bad input."""
+    out = []
+    for no, line in enumerate(open(path), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        cell, *widths = line.split()
+        if not widths or not all(w.isdigit() and int(w) >= 2 for w in widths):
+            sys.exit(f"{path}:{no}: want `<cell> <bits>...` with bits >= 2, got {line!r}")
+        out += [(cell, int(w)) for w in widths]
+    return out
+
+
+def short(cell):
+    return cell[len(KIT):] if cell.startswith(KIT) else cell
+
+
+def block_name(cell, bits):
+    return f"ripple{bits}_{short(cell)}"
+
+
+class Cell:
+    """Views of the full-adder cell: kit cells come from the kit; ours from the repository."""
+
+    def __init__(self, root, cell):
+        self.kit = cell.startswith(KIT)
+        self.master = cell if self.kit else OURS + cell
+        self.name = cell
+        if self.kit:
+            self.lef = self.gds = self.cdl = None
+            self.model = [f"{KIT_VERILOG}/primitives.v", f"{KIT_VERILOG}/sky130_fd_sc_hd.v"]
+        else:
+            self.lef = f"{root}/build/cells/{cell}/{cell}.lef"
+            self.gds = f"{root}/build/cells/{cell}/{cell}.gds"
+            self.cdl = f"{root}/cells/{cell}/{cell}.cdl"
+            self.model = [f"{root}/cells/{cell}/{cell}.v"]
+        self.root = root
+
+    def lib(self, corner):
+        return f"{KIT_LIB_DIR}/{corner.kit_lib}" if self.kit else f"{self.root}/lib/{corner.our_lib}"
+
+    def problems(self):
+        """Missing views or pins other than A B CIN SUM COUT."""
+        files = self.model + [self.lib(c) for c in CORNERS] + \
+            ([] if self.kit else [self.lef, self.gds, self.cdl])
+        miss = [f"{self.name}: missing {f}" for f in files if not os.path.isfile(f)]
+        if miss:
+            return miss
+        pins = lib_cell_pins(open(self.lib(CORNERS[0])).read(), self.master) or {}
+        got = {p: d for p, d in pins.items() if d in ("input", "output")}
+        if got != FA_PINS:
+            return [f"{self.name}: Liberty pins {got} in {self.lib(CORNERS[0])}, want {FA_PINS}"]
+        if not self.kit:
+            mac = parse_lef_macro(open(self.lef).read(), self.master)
+            if not mac or set(FA_PINS) - set(mac["pins"]):
+                return [f"{self.name}: {self.lef} lacks MACRO {self.master} with pins {sorted(FA_PINS)}"]
+        return []
+
+
+# ---------------------------------------------------------------------------------------------
+# netlist, constraints
+# ---------------------------------------------------------------------------------------------
+def chain_netlist(design, master, bits, sum_swap=False):
+    """Structural ripple-carry adder; with sum_swap the S1/S2 wires are exchanged (damaged copy)."""
+    ins = [f"A{i}" for i in range(bits)] + [f"B{i}" for i in range(bits)] + ["CIN"]
+    outs = [f"S{i}" for i in range(bits)] + ["COUT"]
+    sums = [f"S{i}" for i in range(bits)]
+    if sum_swap:
+        sums[1], sums[2] = sums[2], sums[1]
+    v = [f"// generated by blocks/chains/flow.py: {bits}-bit ripple-carry adder of {master}",
+         f"module {design} ({', '.join(ins + outs)});",
+         "  input " + ", ".join(ins) + ";", "  output " + ", ".join(outs) + ";"]
+    if bits > 1:
+        v.append("  wire " + ", ".join(f"c{i}" for i in range(1, bits)) + ";")
+    for i in range(bits):
+        cin = "CIN" if i == 0 else f"c{i}"
+        cout = "COUT" if i == bits - 1 else f"c{i + 1}"
+        v.append(f"  {master} u{i} (.A(A{i}), .B(B{i}), .CIN({cin}), .SUM({sums[i]}), .COUT({cout}));")
+    v.append("endmodule")
+    return "\n".join(v) + "\n", ins, outs
+
+
+def write_sdc(path, design):
+    """Virtual clock, every port timed against it; the ramp and load the simulation uses."""
+    open(path, "w").write(f"""# generated by blocks/chains/flow.py
+current_design {design}
+create_clock -name vclk -period 20.0
+set_input_delay  0.0 -clock vclk [all_inputs]
+set_output_delay 0.0 -clock vclk [all_outputs]
+set_input_transition {RAMP_PS * 0.6 / 1000:.4f} [all_inputs]
+set_load {LOAD_PF} [all_outputs]
+""")
+
+
+# ---------------------------------------------------------------------------------------------
+# OpenSTA
+# ---------------------------------------------------------------------------------------------
+def sta(work, design, res, cell, corner, bits):
+    """CIN -> COUT (rise, fall) and worst input -> S<n-1> arrival times, ns."""
+    so = f"{work}/signoff"
+    libs = [f"{KIT_LIB_DIR}/{corner.kit_lib}"] + ([] if cell.kit else [cell.lib(corner)])
+    last = f"S{bits - 1}"
+    tcl = "".join(f"read_liberty {lib}\n" for lib in libs) + f"""read_verilog {res}/6_final.v
+link_design {design}
+read_sdc {so}/../{design}.sdc
+read_spef {res}/6_final.spef
+puts "==== {design} at {corner.name}: {' + '.join(os.path.basename(lib) for lib in libs)}, SPEF from OpenRCX ===="
+puts "@@@@ CIN rise -> COUT"
+report_checks -rise_from [get_ports CIN] -to [get_ports COUT] -path_delay max -digits 4
+puts "@@@@ CIN fall -> COUT"
+report_checks -fall_from [get_ports CIN] -to [get_ports COUT] -path_delay max -digits 4
+puts "@@@@ worst -> {last}"
+report_checks -to [get_ports {last}] -path_delay max -fields {{input_pins}} -digits 4
+puts "==== end ===="
+"""
+    path = f"{so}/sta_{corner.name}.tcl"
+    open(path, "w").write(tcl)
+    logf = f"{work}/logs/sta_{corner.name}.log"
+    run(f"opensta {corner.name}", ["sta", "-no_splash", "-exit", path], logf)
+    txt = open(logf, errors="replace").read()
+    body = re.search(r"^==== .*?^==== end ====$", txt, re.M | re.S)
+    errs = [ln for ln in txt.splitlines() if ln.startswith("Error") or "[ERROR" in ln]
+    result = {"report": body.group(0) if body else "", "errors": errs}
+    for key, head in (("cin_cout_rise", "@@@@ CIN rise"), ("cin_cout_fall", "@@@@ CIN fall"),
+                      ("worst_last", "@@@@ worst")):
+        sect = txt.split(head, 1)[1] if head in txt else ""
+        sect = sect.split("@@@@", 1)[0].split("==== end", 1)[0]
+        arr = re.search(r"^\s*([-\d.]+)\s+data arrival time", sect, re.M)
+        start = re.search(r"^Startpoint:\s+(\S+)", sect, re.M)
+        result[key] = float(arr.group(1)) if arr else None
+        result[key + "_from"] = start.group(1) if start else None
+    return result
+
+
+# ---------------------------------------------------------------------------------------------
+# vectors, Verilog model
+# ---------------------------------------------------------------------------------------------
+def vectors(bits):
+    """(a, b, cin) list: carry-propagate (a xor b all ones, cin 0 -> 1 -> 0), then 50 random pairs."""
+    a = int("01" * bits, 2) & ((1 << bits) - 1)
+    b = a ^ ((1 << bits) - 1)
+    vec = [(a, b, 0), (a, b, 1), (a, b, 0)]
+    rnd = random.Random(SEED)
+    for _ in range(RANDOM_PAIRS * 2):
+        vec.append((rnd.getrandbits(bits), rnd.getrandbits(bits), rnd.getrandbits(1)))
+    return vec
+
+
+def verilog_model(work, design, netlist, cell, ins, outs, vec, bits):
+    """Outputs of the structural netlist with the cell's Verilog model, one dict per vector."""
+    d = f"{work}/model"
+    os.makedirs(d, exist_ok=True)
+    open(f"{d}/chain.v", "w").write(netlist)
+    lines = ["`timescale 1ns / 1ps", "module tb;", "  reg " + ", ".join(ins) + ";",
+             "  wire " + ", ".join(outs) + ";",
+             f"  {design} dut (" + ", ".join(f".{p}({p})" for p in ins + outs) + ");", "  initial begin"]
+    for a, b, c in vec:
+        sets = [f"A{i} = {(a >> i) & 1};" for i in range(bits)] + \
+               [f"B{i} = {(b >> i) & 1};" for i in range(bits)] + [f"CIN = {c};"]
+        lines.append("    " + " ".join(sets) + " #10;")
+        lines.append('    $display("V ' + " ".join("%b" for _ in outs) + '", ' + ", ".join(outs) + ");")
+    lines += ["  end", "endmodule"]
+    open(f"{d}/tb.v", "w").write("\n".join(lines) + "\n")
+    defs = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0"] if cell.kit else []
+    rc = run("iverilog model", ["iverilog", "-gspecify", *defs, "-o", f"{d}/tb.vvp", f"{d}/tb.v", f"{d}/chain.v",
+                                *cell.model], f"{work}/logs/iverilog.log")
+    if rc != 0:
+        return None
+    p = subprocess.run(["vvp", "-n", f"{d}/tb.vvp"], capture_output=True, text=True)
+    rows = [ln.split()[1:] for ln in p.stdout.splitlines() if ln.startswith("V ")]
+    if len(rows) != len(vec):
+        return None
+    return [dict(zip(outs, r)) for r in rows]
+
+
+# ---------------------------------------------------------------------------------------------
+# ngspice on the extracted block
+# ---------------------------------------------------------------------------------------------
+def gatelabs_bin():
+    for d in (os.environ.get("CARGO_TARGET_DIR"), f"{REPO}/target"):
+        if d and os.path.isfile(f"{d}/release/gatelabs"):
+            return f"{d}/release/gatelabs"
+    sys.exit("no gatelabs binary: run `cargo build --release` first")
+
+
+def subckt_ports(spice, name):
+    m = re.search(r"^\.subckt\s+%s\s+((?:.*\n\+.*)*.*)$" % re.escape(name), open(spice).read(), re.M | re.I)
+    return m.group(1).replace("\n+", " ").split() if m else None
+
+
+def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns):
+    """Transient on the RC netlist; returns (samples per vector, CIN->COUT rise/fall ps, energy fJ)."""
+    d = f"{work}/sim_{corner.name}"
+    os.makedirs(d, exist_ok=True)
+    top = f"{design}_flat"
+    ports = subckt_ports(spice, top)
+    # Flattening names a supply port after any cell label on it (e.g. fill_8_44.VGND): map by the
+    # last part; exactly one high and one low supply port besides the signals.
+    supply_of = {"VDD": "vdd", "VPWR": "vdd", "VSS": "0", "VGND": "0"}
+    supplies = {p: supply_of.get(p.split(".")[-1]) for p in ports or [] if p not in ins + outs}
+    if ports is None or set(ins + outs) - set(ports) or None in supplies.values() or \
+            sorted(supplies.values()) != ["0", "vdd"]:
+        return None, f"ports of {top} in {spice}: {ports}"
+    models = subprocess.run([gatelabs_bin(), "spice-models", "--process", corner.process, "--temp",
+                             str(corner.temp)], capture_output=True, text=True, check=True).stdout
+    vdd, T, ramp = corner.vdd, period_ns * 1e-9, RAMP_PS * 1e-12
+
+    def level(bit):
+        return vdd if bit else 0.0
+
+    def bit_of(p, v):
+        a, b, c = v
+        if p == "CIN":
+            return c
+        return ((a if p[0] == "A" else b) >> int(p[1:])) & 1
+
+    deck = [f"* {design} at {corner.name}: carry-propagate + {RANDOM_PAIRS} random pairs", models.rstrip(),
+            f".include \"{spice}\"", f"vsupply vdd 0 {vdd}"]
+    for p in ins:
+        pts = [f"0 {level(bit_of(p, vec[0]))}"]
+        for k in range(1, len(vec)):
+            pts.append(f"{k * T:.6e} {level(bit_of(p, vec[k - 1]))} {k * T + ramp:.6e} {level(bit_of(p, vec[k]))}")
+        deck.append(f"v_{p.lower()} n_{p.lower()} 0 pwl(" + " ".join(pts) + ")")
+    for p in outs:
+        deck.append(f"c_{p.lower()} n_{p.lower()} 0 {LOAD_PF}p")
+    deck.append(f"xdut {' '.join('n_' + p.lower() if p in ins + outs else supplies[p] for p in ports)} {top}")
+    half = vdd / 2
+    # carry-propagate: CIN rises at T and falls at 2T
+    deck.append(f".meas tran cin_cout_rise TRIG v(n_cin) VAL={half} RISE=1 TD={0.5 * T:.6e} "
+                f"TARG v(n_cout) VAL={half} RISE=1 TD={0.5 * T:.6e}")
+    deck.append(f".meas tran cin_cout_fall TRIG v(n_cin) VAL={half} FALL=1 TD={1.5 * T:.6e} "
+                f"TARG v(n_cout) VAL={half} FALL=1 TD={1.5 * T:.6e}")
+    # charge from the supply over the random part: one addition per vector change
+    deck.append(f".meas tran q_random INTEG i(vsupply) FROM={3 * T:.6e} TO={len(vec) * T:.6e}")
+    for k in range(len(vec)):
+        for p in outs:
+            deck.append(f".meas tran s{k}_{p.lower()} FIND v(n_{p.lower()}) AT={(k + 0.97) * T:.6e}")
+    # the print step bounds the internal step; edges refine below it. 50 ps moved the
+    # CIN->COUT delay of ripple4_fa_1 by 0.6 % against 20 ps at a third of the time
+    deck += [f".tran 50p {len(vec) * T:.6e}", ".end"]
+    open(f"{d}/deck.spice", "w").write("\n".join(deck) + "\n")
+    open(f"{d}/.spiceinit", "w").write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    run(f"ngspice {corner.name} ({len(vec)} vectors, {period_ns:g} ns each)", ["ngspice", "-b", "deck.spice"],
+        f"{work}/logs/ngspice_{corner.name}.log", cwd=d, timeout=3600)
+    txt = open(f"{work}/logs/ngspice_{corner.name}.log", errors="replace").read()
+    meas = {m.group(1).lower(): float(m.group(2))
+            for m in re.finditer(r"^(\w+)\s*=\s*([-+\d.eE]+)", txt, re.M)}
+    samples = []
+    for k in range(len(vec)):
+        row = {}
+        for p in outs:
+            v = meas.get(f"s{k}_{p.lower()}")
+            row[p] = "x" if v is None else ("1" if v > 0.8 * vdd else "0" if v < 0.2 * vdd else "x")
+        samples.append(row)
+    delays = {e: meas[f"cin_cout_{e}"] * 1e12 if f"cin_cout_{e}" in meas else None for e in ("rise", "fall")}
+    q = meas.get("q_random")
+    energy_fj = None if q is None else abs(q) * vdd / (len(vec) - 3) * 1e15
+    return {"samples": samples, "delay_ps": delays, "energy_fj": energy_fj}, None
+
+
+# ---------------------------------------------------------------------------------------------
+def run_block(root, cell, bits, damage, nproc):
+    design = block_name(cell.name, bits)
+    tag = design + (f"-damaged-{damage}" if damage else "")
+    work = f"{REPO}/build/blocks/chains/{tag}"
+    if os.path.isdir(work):
+        shutil.rmtree(work)
+    os.makedirs(f"{work}/signoff"); os.makedirs(f"{work}/logs")
+    TIMES.clear()
+    t_all = time.time()
+    log(f"== {tag}: {bits}-bit ripple-carry adder of {cell.master}, work {os.path.relpath(work, REPO)}")
+    model_netlist, ins, outs = chain_netlist(design, cell.master, bits)
+    routed_netlist = chain_netlist(design, cell.master, bits, sum_swap=(damage == "sum-swap"))[0]
+    netlist = f"{work}/{design}.v"
+    open(netlist, "w").write(routed_netlist)
+    write_sdc(f"{work}/{design}.sdc", design)
+    lefs, gdss, libs = [], [], []
+    note = None
+    if not cell.kit:
+        lefs, gdss, libs = [cell.lef], [cell.gds], [cell.lib(CORNERS[0])]
+    if damage == "lef":
+        mac = parse_lef_macro(open(cell.lef).read(), cell.master)
+        dst = f"{work}/damaged/{cell.name}.lef"
+        note = f"{cell.master} pin SUM " + damage_lef(cell.lef, dst, cell.master, "SUM", mac["w"])
+        lefs = [dst]
+    elif damage == "sum-swap":
+        note = "netlist routed with S1 and S2 swapped; the model is the intended adder"
+    if note:
+        log("  DAMAGED: " + note)
+    cell_w = 0.0
+    if cell.kit:
+        lef_text = open(f"{os.environ.get('FLOW_HOME', '/opt/orfs/flow')}/platforms/sky130hd/lef/"
+                        "sky130_fd_sc_hd_merged.lef").read()
+        cell_w = parse_lef_macro(lef_text, cell.master)["w"]
+    else:
+        cell_w = parse_lef_macro(open(cell.lef).read(), cell.master)["w"]
+    cell_area = bits * cell_w * ROW_H
+    die, core = floorplan(cell_area, len(ins) + len(outs))
+    log(f"  {bits} x {cell.master} ({cell_w:.2f} x {ROW_H} um): cell area {cell_area:.1f} um^2; die {die}")
+    cfg = write_config(work, design, netlist, f"{work}/{design}.sdc", lefs, gdss, libs, die, core)
+
+    checks, report = [], {"block": design, "cell": cell.master, "bits": bits, "cell_area_um2": cell_area,
+                          "damage": note}
+    ok, why = orfs(work, design, cfg, nproc)
+    res = orfs_results(work, design)
+    gds = f"{res}/6_final.gds"
+    errs = orfs_errors(work)
+    if not os.path.isfile(gds):
+        checks.append(("orfs", False, (why + "; " if why else "no 6_final.gds; ") + "; ".join(errs[:3])))
+    else:
+        rdrc = orfs_route_drc(work, design)
+        checks.append(("orfs", not errs, f"6_final.gds written; {len(errs)} ERROR lines" + (": " + errs[0] if errs else "")))
+        checks.append(("router drc", rdrc == 0, f"{rdrc} violations in 5_route_drc.rpt"))
+        count, cats, ext_ok = magic(work, design, gds, pex=True)
+        checks.append(("magic drc(full)", count == 0, f"{count} errors" + ("; " + "; ".join(cats[:6]) if cats else "")))
+        kcount, kcats = klayout_drc(work, design, gds)
+        checks.append(("klayout drc", kcount == 0,
+                       f"{kcount} items" + ("; " + ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items())) if kcats else "")))
+        if powered_netlist(work, res) and ext_ok:
+            lok, lsum = netgen_lvs(work, design, {} if cell.kit else {cell.name: cell.cdl})
+        else:
+            lok, lsum = False, "no extraction or no powered netlist"
+        checks.append(("netgen lvs", lok, lsum))
+
+        vec = vectors(bits)
+        expect = verilog_model(work, design, model_netlist, cell, ins, outs, vec, bits)
+        adder_ok = expect is not None and all(
+            int("".join(e[o] for o in reversed(outs[:-1])), 2) + (int(e["COUT"]) << bits) == a + b + c
+            for e, (a, b, c) in zip(expect, vec))
+        checks.append(("verilog model", adder_ok, "iverilog chain model equals A+B+CIN on every vector"
+                       if adder_ok else "model missing or not an adder (logs/iverilog.log)"))
+        spice = f"{work}/signoff/{design}.rc.spice"
+        periods = {}
+        for corner in CORNERS:
+            st = sta(work, design, res, cell, corner, bits)
+            found = all(st[k] is not None for k in ("cin_cout_rise", "cin_cout_fall", "worst_last"))
+            checks.append((f"opensta {corner.name}", found and not st["errors"],
+                           f"CIN->COUT rise {st['cin_cout_rise']} fall {st['cin_cout_fall']} ns; "
+                           f"worst -> S{bits - 1} {st['worst_last']} ns from {st['worst_last_from']}"))
+            report[f"sta_{corner.name}"] = st
+            if found:
+                # the slowest path three times over, at least 2 ns, on a 0.5 ns grid
+                periods[corner.name] = max(2.0, math.ceil(6 * st["worst_last"]) / 2)
+        runnable = [c for c in CORNERS if c.name in periods and os.path.isfile(spice)]
+        # one ngspice per corner, side by side (each single-threaded)
+        with ThreadPoolExecutor(max_workers=max(1, nproc)) as pool:
+            sims = dict(zip([c.name for c in runnable], pool.map(
+                lambda c: simulate(work, design, spice, c, ins, outs, vec, bits, periods[c.name]), runnable)))
+        for corner in CORNERS:
+            if corner.name not in sims:
+                checks.append((f"ngspice {corner.name}", False, "no RC netlist or no STA delay for the period"))
+                continue
+            sim, serr = sims[corner.name]
+            if sim is None:
+                checks.append((f"ngspice {corner.name}", False, serr))
+                continue
+            bad = [] if expect is None else [
+                (k, p, sim["samples"][k][p], expect[k][p]) for k in range(len(vec)) for p in outs
+                if sim["samples"][k][p] != expect[k][p]]
+            checks.append((f"ngspice {corner.name}", expect is not None and not bad,
+                           f"{len(vec)} vectors x {len(outs)} outputs, {len(bad)} differ from the model" +
+                           ("; first: vector %d %s got %s want %s" % bad[0] if bad else "")))
+            st = report[f"sta_{corner.name}"]
+            sta_ps = {e: st[f"cin_cout_{e}"] * 1000 for e in ("rise", "fall")}
+            report[f"sim_{corner.name}"] = {"period_ns": periods[corner.name], "delay_ps": sim["delay_ps"],
+                                            "sta_ps": sta_ps, "energy_fj": sim["energy_fj"], "mismatches": len(bad)}
+            for e in ("rise", "fall"):
+                m = sim["delay_ps"][e]
+                diff = "n/a" if m is None else f"{(sta_ps[e] - m) / m * 100:+.1f} %"
+                log(f"  {corner.name} CIN->COUT {e}: ngspice {m} ps, OpenSTA {sta_ps[e]:.1f} ps (STA vs sim {diff})")
+            log(f"  {corner.name} energy per addition: {sim['energy_fj']} fJ")
+
+    log("stage times:")
+    for st_name, dt in TIMES:
+        log(f"  {dt:7.1f} s  {st_name}")
+        if st_name.startswith("orfs make"):
+            for sst, sdt in ORFS_STAGES:
+                log(f"  {sdt:7.1f} s  {sst}")
+    total = time.time() - t_all
+    log(f"  {total:7.1f} s  total")
+    for n, o, d in checks:
+        log(f"  {'ok  ' if o else 'FAIL'} {n:18s} {d}")
+    report.update({"checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
+                   "times": TIMES[:], "total_s": total})
+    json.dump(report, open(f"{work}/summary.json", "w"), indent=1)
+    passed = bool(checks) and all(o for _, o, _ in checks)
+    if damage:
+        verdict = {n: o for n, o, _ in checks}
+        decisive = ("netgen lvs", "magic drc(full)", "klayout drc", "ngspice tt", "ngspice ss")
+        failed = [k for k in decisive if verdict.get(k) is False]
+        reached = "netgen lvs" in verdict
+        rejected = reached and bool(failed)
+        log(f"RESULT: {'PASS' if rejected else 'FAIL'} ({tag}: damaged copy " +
+            (f"rejected by {', '.join(failed)})" if rejected else "NOT rejected by sign-off or simulation)"))
+        return rejected, report
+    if passed and not damage:
+        write_committed_report(design, report)
+    log(f"RESULT: {'PASS' if passed else 'FAIL'} ({tag})")
+    return passed, report
+
+
+def write_committed_report(design, r):
+    """blocks/chains/<block>/report.txt: the short numbers a reader needs (committed)."""
+    d = f"{HERE}/{design}"
+    os.makedirs(d, exist_ok=True)
+    lines = [f"# {design}: {r['bits']}-bit ripple-carry adder of {r['cell']} (blocks/chains/flow.py)",
+             f"cell area {r['cell_area_um2']:.1f} um^2"]
+    for c in CORNERS:
+        st, sim = r.get(f"sta_{c.name}"), r.get(f"sim_{c.name}")
+        if not st or not sim:
+            continue
+        lines.append(f"{c.name} ({c.temp} C, {c.vdd:.2f} V; STA Liberty {c.kit_lib if r['cell'].startswith(KIT) else c.our_lib}):")
+        for e in ("rise", "fall"):
+            m, s = sim["delay_ps"][e], sim["sta_ps"][e]
+            diff = "n/a" if m is None else f"{(s - m) / m * 100:+.1f} %"
+            lines.append(f"  CIN->COUT {e}: ngspice {m:.1f} ps, OpenSTA {s:.1f} ps, STA vs sim {diff}")
+        lines.append(f"  worst -> S{r['bits'] - 1}: OpenSTA {st['worst_last'] * 1000:.1f} ps from {st['worst_last_from']}")
+        lines.append(f"  energy per addition (random vectors): {sim['energy_fj']:.1f} fJ")
+        lines.append(f"  vectors: {len(vectors(r['bits']))} at {sim['period_ns']:g} ns, {sim['mismatches']} outputs differ from the model")
+    lines.append("checks: " + ", ".join(f"{c['check']} {'ok' if c['ok'] else 'FAIL'}" for c in r["checks"]))
+    open(f"{d}/report.txt", "w").write("\n".join(lines) + "\n")
+    for c in CORNERS:
+        if r.get(f"sta_{c.name}"):
+            open(f"{d}/timing_{c.name}.rpt", "w").write(r[f"sta_{c.name}"]["report"] + "\n")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--list", default=f"{HERE}/chains.txt", help="`<cell> <bits>...` lines")
+    ap.add_argument("--bits", type=int, action="append", help="only these widths (repeatable)")
+    ap.add_argument("--cell", action="append", help="only these cells (repeatable)")
+    ap.add_argument("--root", default=REPO, help="tree holding build/cells/, cells/ and lib/")
+    ap.add_argument("--damage", choices=["sum-swap", "lef"], help="run a damaged copy; PASS = rejected")
+    ap.add_argument("--nproc", type=int, default=2)
+    a = ap.parse_args()
+    todo = [(c, b) for c, b in read_chain_list(a.list)
+            if (not a.bits or b in a.bits) and (not a.cell or c in a.cell or short(c) in a.cell)]
+    if not todo:
+        log("RESULT: FAIL (no block selected)")
+        return 1
+    results = []
+    for name, bits in todo:
+        cell = Cell(os.path.abspath(a.root), name)
+        problems = cell.problems()
+        if a.damage == "lef" and cell.kit:
+            problems.append(f"{name}: --damage lef needs one of our cells (the kit LEF is not ours to move)")
+        if problems:
+            for p in problems:
+                log("  input problem: " + p)
+            results.append((block_name(name, bits), False))
+            continue
+        ok, _ = run_block(os.path.abspath(a.root), cell, bits, a.damage, a.nproc)
+        results.append((block_name(name, bits), ok))
+    log("")
+    for n, ok in results:
+        log(f"  {'PASS' if ok else 'FAIL'} {n}")
+    passed = all(ok for _, ok in results)
+    log(f"RESULT: {'PASS' if passed else 'FAIL'} (chains: {len(results)} blocks" +
+        (f", damaged copies ({a.damage}) rejected" if a.damage and passed else "") + ")")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

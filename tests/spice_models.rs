@@ -1,0 +1,36 @@
+//! `gatelabs spice-models`: the model lines block flows (blocks/chains) put into their decks
+//! are the ones the characterizer and the grader load.
+use gatelabs::charz::corner::{Corner, Process};
+use gatelabs::charz::deck::model_includes;
+use std::process::Command;
+
+fn spice_models(args: &[&str]) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_gatelabs"))
+        .arg("spice-models")
+        .args(args)
+        .output()
+        .expect("gatelabs runs")
+}
+
+#[test]
+fn prints_the_characterizer_models_of_the_corner() {
+    let out = spice_models(&["--process", "ss", "--temp", "125"]);
+    assert!(out.status.success());
+    let text = String::from_utf8(out.stdout).unwrap();
+    let corner = Corner::new(Process::Ss, 125.0);
+    for file in model_includes(&corner) {
+        let line = format!(".include \"{}\"", file.display());
+        assert!(text.lines().any(|l| l == line), "missing {line} in:\n{text}");
+        assert!(file.is_file(), "{} does not exist", file.display());
+    }
+    assert!(text.lines().any(|l| l == ".temp 125"), "no .temp 125 in:\n{text}");
+    assert!(text.contains("supply 1.6 V"), "no ss supply in:\n{text}");
+    assert!(text.contains("parameters_fet_ss.spice") && !text.contains("parameters_fet_tt.spice"));
+}
+
+#[test]
+fn refuses_an_unknown_process() {
+    let out = spice_models(&["--process", "sf", "--temp", "27"]);
+    assert!(!out.status.success());
+    assert!(String::from_utf8_lossy(&out.stderr).contains("sf"));
+}
