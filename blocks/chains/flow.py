@@ -32,7 +32,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "common"))
-from blockflow import (KIT, KIT_LIB_DIR, KIT_SPICE, ORFS_STAGES, OURS, PDK, ROW_H, TIMES,  # noqa: E402
+from blockflow import (KIT, KIT_LIB_DIR, ORFS_STAGES, OURS, PDK, PLAT, ROW_H, TIMES,  # noqa: E402
                        damage_lef, floorplan, klayout_drc, lib_cell_pins, log, magic, netgen_lvs, orfs,
                        orfs_errors, orfs_results, orfs_route_drc, parse_lef_macro, powered_netlist, run,
                        write_config)
@@ -62,16 +62,26 @@ CORNERS = [Corner("tt", "tt", 27, 1.80, "gatelabs__tt_027C_1v80.lib", "sky130_fd
 
 
 def read_chain_list(path):
-    """[(cell, bits)] from `<cell> <bits>...` lines; the file and line named on bad input."""
+    """[(cell, bits, buffer)] from `<cell> <bits>... [buffer=<kit cell>/<k>]` lines, buffer being
+    None or (master, k): a buffer (pins A -> X) on the carry after every k bits, for a cell whose
+    carry does not restore the level. The file and line are named on bad input."""
     out = []
     for no, line in enumerate(open(path), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
-        cell, *widths = line.split()
-        if not widths or not all(w.isdigit() and int(w) >= 2 for w in widths):
-            sys.exit(f"{path}:{no}: want `<cell> <bits>...` with bits >= 2, got {line!r}")
-        out += [(cell, int(w)) for w in widths]
+        cell, *fields = line.split()
+        widths = [f for f in fields if "=" not in f]
+        opts = dict(f.split("=", 1) for f in fields if "=" in f)
+        buffer = None
+        if "buffer" in opts:
+            master, _, k = opts.pop("buffer").partition("/")
+            if not master.startswith(KIT) or not k.isdigit() or int(k) < 1:
+                sys.exit(f"{path}:{no}: want buffer=<kit cell>/<k>, e.g. buffer=sky130_fd_sc_hd__buf_1/2")
+            buffer = (master, int(k))
+        if opts or not widths or not all(w.isdigit() and int(w) >= 2 for w in widths):
+            sys.exit(f"{path}:{no}: want `<cell> <bits>... [buffer=<kit cell>/<k>]` with bits >= 2, got {line!r}")
+        out += [(cell, int(w), buffer) for w in widths]
     return out
 
 
@@ -86,18 +96,21 @@ def block_name(cell, bits):
 class Cell:
     """Views of the full-adder cell: kit cells come from the kit; ours from the repository."""
 
-    def __init__(self, root, cell):
+    def __init__(self, root, cell, buffer=None):
         self.kit = cell.startswith(KIT)
         self.master = cell if self.kit else OURS + cell
         self.name = cell
+        self.buffer = buffer
+        kit_model = [f"{KIT_VERILOG}/primitives.v", f"{KIT_VERILOG}/sky130_fd_sc_hd.v"]
         if self.kit:
             self.lef = self.gds = self.cdl = None
-            self.model = [f"{KIT_VERILOG}/primitives.v", f"{KIT_VERILOG}/sky130_fd_sc_hd.v"]
+            self.model = kit_model
         else:
             self.lef = f"{root}/build/cells/{cell}/{cell}.lef"
             self.gds = f"{root}/build/cells/{cell}/{cell}.gds"
             self.cdl = f"{root}/cells/{cell}/{cell}.cdl"
-            self.model = [f"{root}/cells/{cell}/{cell}.v"]
+            self.model = [f"{root}/cells/{cell}/{cell}.v"] + (kit_model if buffer else [])
+        self.uses_kit_model = self.kit or bool(buffer)
         self.root = root
 
     def lib(self, corner):
@@ -114,6 +127,11 @@ class Cell:
         got = {p: d for p, d in pins.items() if d in ("input", "output")}
         if got != FA_PINS:
             return [f"{self.name}: Liberty pins {got} in {self.lib(CORNERS[0])}, want {FA_PINS}"]
+        if self.buffer:
+            kit_lib = f"{KIT_LIB_DIR}/{CORNERS[0].kit_lib}"
+            bpins = lib_cell_pins(open(kit_lib).read(), self.buffer[0]) or {}
+            if {p: d for p, d in bpins.items() if d in ("input", "output")} != {"A": "input", "X": "output"}:
+                return [f"{self.name}: buffer {self.buffer[0]} is not a kit cell A -> X in {kit_lib}"]
         if not self.kit:
             mac = parse_lef_macro(open(self.lef).read(), self.master)
             if not mac or set(FA_PINS) - set(mac["pins"]):
@@ -124,8 +142,9 @@ class Cell:
 # ---------------------------------------------------------------------------------------------
 # netlist, constraints
 # ---------------------------------------------------------------------------------------------
-def chain_netlist(design, master, bits, sum_swap=False):
-    """Structural ripple-carry adder; with sum_swap the S1/S2 wires are exchanged (damaged copy)."""
+def chain_netlist(design, master, bits, sum_swap=False, buffer=None):
+    """Structural ripple-carry adder; buffer (master, k) drives the carry after every k bits (not
+    COUT); with sum_swap the S1/S2 wires are exchanged (damaged copy)."""
     ins = [f"A{i}" for i in range(bits)] + [f"B{i}" for i in range(bits)] + ["CIN"]
     outs = [f"S{i}" for i in range(bits)] + ["COUT"]
     sums = [f"S{i}" for i in range(bits)]
@@ -139,6 +158,10 @@ def chain_netlist(design, master, bits, sum_swap=False):
     for i in range(bits):
         cin = "CIN" if i == 0 else f"c{i}"
         cout = "COUT" if i == bits - 1 else f"c{i + 1}"
+        if buffer and i < bits - 1 and (i + 1) % buffer[1] == 0:
+            v.append(f"  wire {cout}_unbuffered;")
+            v.append(f"  {buffer[0]} ubuf{i + 1} (.A({cout}_unbuffered), .X({cout}));")
+            cout += "_unbuffered"
         v.append(f"  {master} u{i} (.A(A{i}), .B(B{i}), .CIN({cin}), .SUM({sums[i]}), .COUT({cout}));")
     v.append("endmodule")
     return "\n".join(v) + "\n", ins, outs
@@ -225,7 +248,7 @@ def verilog_model(work, design, netlist, cell, ins, outs, vec, bits):
         lines.append('    $display("V ' + " ".join("%b" for _ in outs) + '", ' + ", ".join(outs) + ");")
     lines += ["  end", "endmodule"]
     open(f"{d}/tb.v", "w").write("\n".join(lines) + "\n")
-    defs = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0"] if cell.kit else []
+    defs = ["-DFUNCTIONAL", "-DUNIT_DELAY=#0"] if cell.uses_kit_model else []
     rc = run("iverilog model", ["iverilog", "-gspecify", *defs, "-o", f"{d}/tb.vvp", f"{d}/tb.v", f"{d}/chain.v",
                                 *cell.model], f"{work}/logs/iverilog.log")
     if rc != 0:
@@ -252,9 +275,10 @@ def subckt_ports(spice, name):
     return m.group(1).replace("\n+", " ").split() if m else None
 
 
-def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns):
-    """Transient on the RC netlist; returns (samples per vector, CIN->COUT rise/fall ps, energy fJ)."""
-    d = f"{work}/sim_{corner.name}"
+def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns, tag="", step_ps=20.0):
+    """Transient on an extracted netlist; returns ({samples per vector, CIN->COUT rise/fall ps,
+    energy fJ per addition}, error)."""
+    d = f"{work}/sim_{corner.name}{tag}"
     os.makedirs(d, exist_ok=True)
     top = f"{design}_flat"
     ports = subckt_ports(spice, top)
@@ -295,18 +319,19 @@ def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns):
     deck.append(f".meas tran cin_cout_fall TRIG v(n_cin) VAL={half} FALL=1 TD={1.5 * T:.6e} "
                 f"TARG v(n_cout) VAL={half} FALL=1 TD={1.5 * T:.6e}")
     # charge from the supply over the random part: one addition per vector change
-    deck.append(f".meas tran q_random INTEG i(vsupply) FROM={3 * T:.6e} TO={len(vec) * T:.6e}")
+    if len(vec) > 3:
+        deck.append(f".meas tran q_random INTEG i(vsupply) FROM={3 * T:.6e} TO={len(vec) * T:.6e}")
     for k in range(len(vec)):
         for p in outs:
             deck.append(f".meas tran s{k}_{p.lower()} FIND v(n_{p.lower()}) AT={(k + 0.97) * T:.6e}")
-    # the print step bounds the internal step; edges refine below it. 50 ps moved the
-    # CIN->COUT delay of ripple4_fa_1 by 0.6 % against 20 ps at a third of the time
-    deck += [f".tran 50p {len(vec) * T:.6e}", ".end"]
+    # the print step bounds the internal step; edges refine below it
+    deck += [f".tran {step_ps:g}p {len(vec) * T:.6e}", ".end"]
     open(f"{d}/deck.spice", "w").write("\n".join(deck) + "\n")
     open(f"{d}/.spiceinit", "w").write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    run(f"ngspice {corner.name} ({len(vec)} vectors, {period_ns:g} ns each)", ["ngspice", "-b", "deck.spice"],
-        f"{work}/logs/ngspice_{corner.name}.log", cwd=d, timeout=3600)
-    txt = open(f"{work}/logs/ngspice_{corner.name}.log", errors="replace").read()
+    logf = f"{work}/logs/ngspice_{corner.name}{tag}.log"
+    run(f"ngspice {corner.name}{tag} ({len(vec)} vectors, {period_ns:g} ns each, {os.path.basename(spice)})",
+        ["ngspice", "-b", "deck.spice"], logf, cwd=d, timeout=3600)
+    txt = open(logf, errors="replace").read()
     meas = {m.group(1).lower(): float(m.group(2))
             for m in re.finditer(r"^(\w+)\s*=\s*([-+\d.eE]+)", txt, re.M)}
     samples = []
@@ -318,7 +343,7 @@ def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns):
         samples.append(row)
     delays = {e: meas[f"cin_cout_{e}"] * 1e12 if f"cin_cout_{e}" in meas else None for e in ("rise", "fall")}
     q = meas.get("q_random")
-    energy_fj = None if q is None else abs(q) * vdd / (len(vec) - 3) * 1e15
+    energy_fj = None if q is None or len(vec) <= 3 else abs(q) * vdd / (len(vec) - 3) * 1e15
     return {"samples": samples, "delay_ps": delays, "energy_fj": energy_fj}, None
 
 
@@ -332,9 +357,11 @@ def run_block(root, cell, bits, damage, nproc):
     os.makedirs(f"{work}/signoff"); os.makedirs(f"{work}/logs")
     TIMES.clear()
     t_all = time.time()
-    log(f"== {tag}: {bits}-bit ripple-carry adder of {cell.master}, work {os.path.relpath(work, REPO)}")
-    model_netlist, ins, outs = chain_netlist(design, cell.master, bits)
-    routed_netlist = chain_netlist(design, cell.master, bits, sum_swap=(damage == "sum-swap"))[0]
+    log(f"== {tag}: {bits}-bit ripple-carry adder of {cell.master}" +
+        (f", carry buffered by {cell.buffer[0]} every {cell.buffer[1]} bits" if cell.buffer else "") +
+        f", work {os.path.relpath(work, REPO)}")
+    model_netlist, ins, outs = chain_netlist(design, cell.master, bits, buffer=cell.buffer)
+    routed_netlist = chain_netlist(design, cell.master, bits, sum_swap=(damage == "sum-swap"), buffer=cell.buffer)[0]
     netlist = f"{work}/{design}.v"
     open(netlist, "w").write(routed_netlist)
     write_sdc(f"{work}/{design}.sdc", design)
@@ -351,19 +378,18 @@ def run_block(root, cell, bits, damage, nproc):
         note = "netlist routed with S1 and S2 swapped; the model is the intended adder"
     if note:
         log("  DAMAGED: " + note)
-    cell_w = 0.0
-    if cell.kit:
-        lef_text = open(f"{os.environ.get('FLOW_HOME', '/opt/orfs/flow')}/platforms/sky130hd/lef/"
-                        "sky130_fd_sc_hd_merged.lef").read()
-        cell_w = parse_lef_macro(lef_text, cell.master)["w"]
-    else:
-        cell_w = parse_lef_macro(open(cell.lef).read(), cell.master)["w"]
-    cell_area = bits * cell_w * ROW_H
+    kit_lef = open(f"{PLAT}/lef/sky130_fd_sc_hd_merged.lef").read()
+    cell_w = parse_lef_macro(kit_lef if cell.kit else open(cell.lef).read(), cell.master)["w"]
+    n_buf = len(re.findall(r"^\s*\S+ ubuf\d+ ", model_netlist, re.M))
+    buf_w = parse_lef_macro(kit_lef, cell.buffer[0])["w"] if cell.buffer else 0.0
+    cell_area = (bits * cell_w + n_buf * buf_w) * ROW_H
     die, core = floorplan(cell_area, len(ins) + len(outs))
-    log(f"  {bits} x {cell.master} ({cell_w:.2f} x {ROW_H} um): cell area {cell_area:.1f} um^2; die {die}")
+    log(f"  {bits} x {cell.master} ({cell_w:.2f} x {ROW_H} um)" + (f" + {n_buf} x {cell.buffer[0]}" if n_buf else "") +
+        f": cell area {cell_area:.1f} um^2; die {die}")
     cfg = write_config(work, design, netlist, f"{work}/{design}.sdc", lefs, gdss, libs, die, core)
 
     checks, report = [], {"block": design, "cell": cell.master, "bits": bits, "cell_area_um2": cell_area,
+                          "buffers": n_buf and f"{n_buf} x {cell.buffer[0]} on the carry, every {cell.buffer[1]} bits",
                           "damage": note}
     ok, why = orfs(work, design, cfg, nproc)
     res = orfs_results(work, design)
@@ -406,32 +432,49 @@ def run_block(root, cell, bits, damage, nproc):
                 # the slowest path three times over, at least 2 ns, on a 0.5 ns grid
                 periods[corner.name] = max(2.0, math.ceil(6 * st["worst_last"]) / 2)
         runnable = [c for c in CORNERS if c.name in periods and os.path.isfile(spice)]
-        # one ngspice per corner, side by side (each single-threaded)
+        # ngspice runs side by side (each single-threaded). Delays come from the carry-propagate
+        # vector alone at a 20 ps step, on the RC and on the C-only extraction (splits STA-vs-sim into
+        # wire R and the rest); the whole vector set (output check, energy) runs at a step of
+        # period/50: on ripple4_fa_1 a step of period/100 moved the energy by 0.7 % (ss) and 0.2 %
+        # (tt) against 50 ps.
+        c_only = f"{work}/signoff/{design}.c.spice"
+        jobs = [(c, c_only, vec[:3], "_c_only", 20.0) for c in runnable] + \
+            [(c, spice, vec[:3], "_propagate", 20.0) for c in runnable] + \
+            [(c, spice, vec, "", periods[c.name] * 20) for c in runnable]
         with ThreadPoolExecutor(max_workers=max(1, nproc)) as pool:
-            sims = dict(zip([c.name for c in runnable], pool.map(
-                lambda c: simulate(work, design, spice, c, ins, outs, vec, bits, periods[c.name]), runnable)))
+            done = list(pool.map(lambda j: simulate(work, design, j[1], j[0], ins, outs, j[2], bits,
+                                                    periods[j[0].name], j[3], j[4]), jobs))
+        sims = {j[0].name + j[3]: r for j, r in zip(jobs, done)}
         for corner in CORNERS:
             if corner.name not in sims:
                 checks.append((f"ngspice {corner.name}", False, "no RC netlist or no STA delay for the period"))
                 continue
             sim, serr = sims[corner.name]
-            if sim is None:
-                checks.append((f"ngspice {corner.name}", False, serr))
+            sim_c, serr_c = sims[corner.name + "_c_only"]
+            sim_p, serr_p = sims[corner.name + "_propagate"]
+            if sim is None or sim_c is None or sim_p is None:
+                checks.append((f"ngspice {corner.name}", False, serr or serr_c or serr_p))
                 continue
             bad = [] if expect is None else [
                 (k, p, sim["samples"][k][p], expect[k][p]) for k in range(len(vec)) for p in outs
-                if sim["samples"][k][p] != expect[k][p]]
+                if sim["samples"][k][p] != expect[k][p]] + [
+                (k, f"{p} ({tag})", r["samples"][k][p], expect[k][p]) for tag, r in (("C only", sim_c),
+                                                                                     ("propagate", sim_p))
+                for k in range(3) for p in outs if r["samples"][k][p] != expect[k][p]]
             checks.append((f"ngspice {corner.name}", expect is not None and not bad,
-                           f"{len(vec)} vectors x {len(outs)} outputs, {len(bad)} differ from the model" +
+                           f"{len(vec)} vectors x {len(outs)} outputs (+ carry-propagate twice), "
+                           f"{len(bad)} differ from the model" +
                            ("; first: vector %d %s got %s want %s" % bad[0] if bad else "")))
             st = report[f"sta_{corner.name}"]
             sta_ps = {e: st[f"cin_cout_{e}"] * 1000 for e in ("rise", "fall")}
-            report[f"sim_{corner.name}"] = {"period_ns": periods[corner.name], "delay_ps": sim["delay_ps"],
+            report[f"sim_{corner.name}"] = {"period_ns": periods[corner.name], "delay_ps": sim_p["delay_ps"],
+                                            "c_only_delay_ps": sim_c["delay_ps"],
                                             "sta_ps": sta_ps, "energy_fj": sim["energy_fj"], "mismatches": len(bad)}
             for e in ("rise", "fall"):
-                m = sim["delay_ps"][e]
+                m = sim_p["delay_ps"][e]
                 diff = "n/a" if m is None else f"{(sta_ps[e] - m) / m * 100:+.1f} %"
-                log(f"  {corner.name} CIN->COUT {e}: ngspice {m} ps, OpenSTA {sta_ps[e]:.1f} ps (STA vs sim {diff})")
+                log(f"  {corner.name} CIN->COUT {e}: ngspice {m} ps (C only {sim_c['delay_ps'][e]} ps), "
+                    f"OpenSTA {sta_ps[e]:.1f} ps (STA vs sim {diff})")
             log(f"  {corner.name} energy per addition: {sim['energy_fj']} fJ")
 
     log("stage times:")
@@ -468,7 +511,7 @@ def write_committed_report(design, r):
     d = f"{HERE}/{design}"
     os.makedirs(d, exist_ok=True)
     lines = [f"# {design}: {r['bits']}-bit ripple-carry adder of {r['cell']} (blocks/chains/flow.py)",
-             f"cell area {r['cell_area_um2']:.1f} um^2"]
+             f"cell area {r['cell_area_um2']:.1f} um^2" + (f" including {r['buffers']}" if r["buffers"] else "")]
     for c in CORNERS:
         st, sim = r.get(f"sta_{c.name}"), r.get(f"sim_{c.name}")
         if not st or not sim:
@@ -477,7 +520,9 @@ def write_committed_report(design, r):
         for e in ("rise", "fall"):
             m, s = sim["delay_ps"][e], sim["sta_ps"][e]
             diff = "n/a" if m is None else f"{(s - m) / m * 100:+.1f} %"
-            lines.append(f"  CIN->COUT {e}: ngspice {m:.1f} ps, OpenSTA {s:.1f} ps, STA vs sim {diff}")
+            mc = sim["c_only_delay_ps"][e]
+            lines.append(f"  CIN->COUT {e}: ngspice RC {m:.1f} ps (C only {mc:.1f} ps), OpenSTA {s:.1f} ps, "
+                         f"STA vs sim {diff}")
         lines.append(f"  worst -> S{r['bits'] - 1}: OpenSTA {st['worst_last'] * 1000:.1f} ps from {st['worst_last_from']}")
         lines.append(f"  energy per addition (random vectors): {sim['energy_fj']:.1f} fJ")
         lines.append(f"  vectors: {len(vectors(r['bits']))} at {sim['period_ns']:g} ns, {sim['mismatches']} outputs differ from the model")
@@ -497,14 +542,14 @@ def main():
     ap.add_argument("--damage", choices=["sum-swap", "lef"], help="run a damaged copy; PASS = rejected")
     ap.add_argument("--nproc", type=int, default=2)
     a = ap.parse_args()
-    todo = [(c, b) for c, b in read_chain_list(a.list)
+    todo = [(c, b, buf) for c, b, buf in read_chain_list(a.list)
             if (not a.bits or b in a.bits) and (not a.cell or c in a.cell or short(c) in a.cell)]
     if not todo:
         log("RESULT: FAIL (no block selected)")
         return 1
     results = []
-    for name, bits in todo:
-        cell = Cell(os.path.abspath(a.root), name)
+    for name, bits, buffer in todo:
+        cell = Cell(os.path.abspath(a.root), name, buffer)
         problems = cell.problems()
         if a.damage == "lef" and cell.kit:
             problems.append(f"{name}: --damage lef needs one of our cells (the kit LEF is not ours to move)")

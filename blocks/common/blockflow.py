@@ -277,7 +277,8 @@ def powered_netlist(work, res):
 
 def magic(work, design, gds, pex=False):
     """Magic drc(full) on a flattened copy, hierarchical extraction for LVS and, with pex, an
-    extraction of the flat block with parasitic R and C (<design>.rc.spice) for simulation.
+    extraction of the flat block with parasitic C (<design>.c.spice) and with R and C
+    (<design>.rc.spice) for simulation.
     Returns (DRC count, categories, LVS netlist written)."""
     so = f"{work}/signoff"
     # Flat, so wires coupling over the cells count; extresist adds the wire resistances.
@@ -288,6 +289,9 @@ load {design}_flat
 select top cell
 extract do local
 extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {so}/{design}.c.spice
 ext2sim labels on
 ext2sim
 extresist tolerance 10
