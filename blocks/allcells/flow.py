@@ -25,9 +25,8 @@ import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "common"))
 from blockflow import (KIT, KIT_LIB, OURS, ORFS_STAGES, POWER_PINS, ROW_H, SITE_W, TIMES,  # noqa: E402
-                       damage_lef, gds_top_cells, klayout_drc, lib_cell_pins, log, magic, netgen_lvs, orfs,
-                       orfs_errors, orfs_results, orfs_route_drc, parse_lef_macro, powered_netlist, run,
-                       floorplan, write_config)
+                       damage_lef, floorplan, gds_top_cells, lib_cell_pins, log, parse_lef_macro,
+                       route_and_sign_off, run, write_config)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(HERE))
@@ -246,34 +245,14 @@ def main():
     cfg = write_config(work, DESIGN, netlist, f"{HERE}/constraint.sdc", [lefs[n] for n, _ in cells],
                        [info[n]["gds"] for n, _ in cells], [lib], die, core)
 
-    ok, why = orfs(work, DESIGN, cfg, a.nproc)
-    res = orfs_results(work, DESIGN)
-    gds = f"{res}/6_final.gds"
-    checks = []  # (name, ok, detail)
-    errs = orfs_errors(work)
-    if not os.path.isfile(gds):
-        checks.append(("orfs", False, (why + "; " if why else "no 6_final.gds; ") + "; ".join(errs[:3])))
-    else:
-        rdrc = orfs_route_drc(work, DESIGN)
-        checks.append(("orfs", not errs, f"6_final.gds written; {len(errs)} ERROR lines" + (": " + errs[0] if errs else "")))
-        checks.append(("router drc", rdrc == 0, f"{rdrc} violations in 5_route_drc.rpt"))
+    checks, res, routed = route_and_sign_off(work, DESIGN, cfg, a.nproc, {n: d["cdl"] for n, d in info.items()})
+    if routed:
         # placed instances by master
         v = open(f"{res}/6_final.v").read()
         used = set(re.findall(r"^\s*(gatelabs__\w+)\s+\S+\s*\(", v, re.M))
         missing = [OURS + n for n, _ in cells if OURS + n not in used]
         checks.append(("all cells placed", not missing, "missing " + ", ".join(missing) if missing else
                        f"{len(used)} of our cells in 6_final.v"))
-
-        count, cats, ext_ok = magic(work, DESIGN, gds)
-        checks.append(("magic drc(full)", count == 0, f"{count} errors" + ("; " + "; ".join(cats[:6]) if cats else "")))
-        kcount, kcats = klayout_drc(work, DESIGN, gds)
-        checks.append(("klayout drc", kcount == 0,
-                       f"{kcount} items" + ("; " + ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items())) if kcats else "")))
-        if powered_netlist(work, res) and ext_ok:
-            lok, lsum = netgen_lvs(work, DESIGN, {n: d["cdl"] for n, d in info.items()})
-        else:
-            lok, lsum = False, "no extraction or no powered netlist"
-        checks.append(("netgen lvs", lok, lsum))
         sok, wns, serrs, _ = sta(work, res, lib, a.timing_report if not a.damage else None)
         checks.append(("opensta", sok and (wns is None or wns >= 0), f"wns {wns}" + ("; " + serrs[0] if serrs else "")))
 

@@ -33,9 +33,8 @@ from concurrent.futures import ThreadPoolExecutor
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "common"))
 from blockflow import (KIT, KIT_LIB_DIR, ORFS_STAGES, OURS, PDK, PLAT, ROW_H, TIMES,  # noqa: E402
-                       damage_lef, floorplan, klayout_drc, lib_cell_pins, log, magic, netgen_lvs, orfs,
-                       orfs_errors, orfs_results, orfs_route_drc, parse_lef_macro, powered_netlist, run,
-                       write_config)
+                       damage_lef, floorplan, lib_cell_pins, log, parse_lef_macro,
+                       route_and_sign_off, run, write_config)
 
 REPO = os.path.dirname(os.path.dirname(HERE))
 FA_PINS = {"A": "input", "B": "input", "CIN": "input", "SUM": "output", "COUT": "output"}
@@ -270,12 +269,26 @@ def gatelabs_bin():
     sys.exit("no gatelabs binary: run `cargo build --release` first")
 
 
+def loose_bulks(spice, name, signals):
+    """Transistors of subckt `name` in `spice` whose body is not a supply port (or a resistor
+    fragment of one, `VSS.t3`): a body left floating simulates nonsense. [] when all are tied."""
+    ports = subckt_ports(spice, name) or []
+    supplies = {p for p in ports if p not in signals}
+    loose = []
+    for ln in open(spice):
+        f = ln.split()
+        if len(f) > 5 and f[0][0] in "Xx" and "fet" in f[5]:
+            if re.sub(r"\.[tn]\d+$", "", f[4]) not in supplies:
+                loose.append(f"{f[0]} body {f[4]}")
+    return loose
+
+
 def subckt_ports(spice, name):
     m = re.search(r"^\.subckt\s+%s\s+((?:.*\n\+.*)*.*)$" % re.escape(name), open(spice).read(), re.M | re.I)
     return m.group(1).replace("\n+", " ").split() if m else None
 
 
-def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns, tag="", step_ps=20.0):
+def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns, tag, step_ps):
     """Transient on an extracted netlist; returns ({samples per vector, CIN->COUT rise/fall ps,
     energy fJ per addition}, error)."""
     d = f"{work}/sim_{corner.name}{tag}"
@@ -388,30 +401,12 @@ def run_block(root, cell, bits, damage, nproc):
         f": cell area {cell_area:.1f} um^2; die {die}")
     cfg = write_config(work, design, netlist, f"{work}/{design}.sdc", lefs, gdss, libs, die, core)
 
-    checks, report = [], {"block": design, "cell": cell.master, "bits": bits, "cell_area_um2": cell_area,
-                          "buffers": n_buf and f"{n_buf} x {cell.buffer[0]} on the carry, every {cell.buffer[1]} bits",
-                          "damage": note}
-    ok, why = orfs(work, design, cfg, nproc)
-    res = orfs_results(work, design)
-    gds = f"{res}/6_final.gds"
-    errs = orfs_errors(work)
-    if not os.path.isfile(gds):
-        checks.append(("orfs", False, (why + "; " if why else "no 6_final.gds; ") + "; ".join(errs[:3])))
-    else:
-        rdrc = orfs_route_drc(work, design)
-        checks.append(("orfs", not errs, f"6_final.gds written; {len(errs)} ERROR lines" + (": " + errs[0] if errs else "")))
-        checks.append(("router drc", rdrc == 0, f"{rdrc} violations in 5_route_drc.rpt"))
-        count, cats, ext_ok = magic(work, design, gds, pex=True)
-        checks.append(("magic drc(full)", count == 0, f"{count} errors" + ("; " + "; ".join(cats[:6]) if cats else "")))
-        kcount, kcats = klayout_drc(work, design, gds)
-        checks.append(("klayout drc", kcount == 0,
-                       f"{kcount} items" + ("; " + ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items())) if kcats else "")))
-        if powered_netlist(work, res) and ext_ok:
-            lok, lsum = netgen_lvs(work, design, {} if cell.kit else {cell.name: cell.cdl})
-        else:
-            lok, lsum = False, "no extraction or no powered netlist"
-        checks.append(("netgen lvs", lok, lsum))
-
+    report = {"block": design, "cell": cell.master, "bits": bits, "cell_area_um2": cell_area,
+              "buffers": n_buf and f"{n_buf} x {cell.buffer[0]} on the carry, every {cell.buffer[1]} bits",
+              "damage": note}
+    cdls = {} if cell.kit else {cell.name: cell.cdl}
+    checks, res, routed = route_and_sign_off(work, design, cfg, nproc, cdls, pex=True)
+    if routed:
         vec = vectors(bits)
         expect = verilog_model(work, design, model_netlist, cell, ins, outs, vec, bits)
         adder_ok = expect is not None and all(
@@ -419,7 +414,7 @@ def run_block(root, cell, bits, damage, nproc):
             for e, (a, b, c) in zip(expect, vec))
         checks.append(("verilog model", adder_ok, "iverilog chain model equals A+B+CIN on every vector"
                        if adder_ok else "model missing or not an adder (logs/iverilog.log)"))
-        spice = f"{work}/signoff/{design}.rc.spice"
+        spice = f"{work}/signoff/pex/{design}_flat.rc.spice"
         periods = {}
         for corner in CORNERS:
             st = sta(work, design, res, cell, corner, bits)
@@ -431,15 +426,30 @@ def run_block(root, cell, bits, damage, nproc):
             if found:
                 # the slowest path three times over, at least 2 ns, on a 0.5 ns grid
                 periods[corner.name] = max(2.0, math.ceil(6 * st["worst_last"]) / 2)
-        runnable = [c for c in CORNERS if c.name in periods and os.path.isfile(spice)]
+        c_only = f"{work}/signoff/pex/{design}_flat.pex.spice"
+        loose = [f"{os.path.basename(f)}: {b}" for f in (spice, c_only) if os.path.isfile(f)
+                 for b in loose_bulks(f, f"{design}_flat", ins + outs)]
+        checks.append(("extracted bodies", os.path.isfile(spice) and not loose,
+                       "every transistor body on a supply port" if not loose else
+                       f"{len(loose)} bodies not on a supply port, first {loose[0]}"))
+        if damage:
+            # the body check must see a copy with one body cut loose
+            bad_copy = f"{work}/damaged/{design}_flat.loose_body.spice"
+            os.makedirs(os.path.dirname(bad_copy), exist_ok=True)
+            text = open(spice).read()
+            first = re.search(r"^(X\S*(?:\s+\S+){3}\s+)(\S+)(\s+sky130_fd_pr__nfet)", text, re.M)
+            open(bad_copy, "w").write(text[:first.start(2)] + "cut_loose" + text[first.end(2):])
+            seen = loose_bulks(bad_copy, f"{design}_flat", ins + outs)
+            checks.append(("body check on a damaged copy", bool(seen), f"flagged {seen[:1]}" if seen else
+                           "a body cut loose went unseen"))
+        runnable = [c for c in CORNERS if c.name in periods and os.path.isfile(spice) and not loose]
         # ngspice runs side by side (each single-threaded). Delays come from the carry-propagate
-        # vector alone at a 20 ps step, on the RC and on the C-only extraction (splits STA-vs-sim into
-        # wire R and the rest); the whole vector set (output check, energy) runs at a step of
-        # period/50: on ripple4_fa_1 a step of period/100 moved the energy by 0.7 % (ss) and 0.2 %
-        # (tt) against 50 ps.
-        c_only = f"{work}/signoff/{design}.c.spice"
-        jobs = [(c, c_only, vec[:3], "_c_only", 20.0) for c in runnable] + \
-            [(c, spice, vec[:3], "_propagate", 20.0) for c in runnable] + \
+        # vector alone at a 50 ps step (0.6 % from a 20 ps step on ripple4_fa_1 at tt), on the RC and
+        # on the C-only extraction (splits STA-vs-sim into wire R and the rest); the whole vector set
+        # (output check, energy) at a step of period/50: on ripple4_fa_1 that moved the energy by
+        # 0.4 % (tt and ss) against 50 ps, at a quarter to a half of the time.
+        jobs = [(c, c_only, vec[:3], "_c_only", 50.0) for c in runnable] + \
+            [(c, spice, vec[:3], "_propagate", 50.0) for c in runnable] + \
             [(c, spice, vec, "", periods[c.name] * 20) for c in runnable]
         with ThreadPoolExecutor(max_workers=max(1, nproc)) as pool:
             done = list(pool.map(lambda j: simulate(work, design, j[1], j[0], ins, outs, j[2], bits,
@@ -496,7 +506,7 @@ def run_block(root, cell, bits, damage, nproc):
         decisive = ("netgen lvs", "magic drc(full)", "klayout drc", "ngspice tt", "ngspice ss")
         failed = [k for k in decisive if verdict.get(k) is False]
         reached = "netgen lvs" in verdict
-        rejected = reached and bool(failed)
+        rejected = reached and bool(failed) and verdict.get("body check on a damaged copy", False)
         log(f"RESULT: {'PASS' if rejected else 'FAIL'} ({tag}: damaged copy " +
             (f"rejected by {', '.join(failed)})" if rejected else "NOT rejected by sign-off or simulation)"))
         return rejected, report

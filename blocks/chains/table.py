@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""The chain table of docs/m2_chains.md from the last runs of blocks/chains/flow.py
-(build/blocks/chains/<block>/summary.json): area, CIN -> COUT at 4 and 8 bits, delay per bit,
-energy per addition, per cell of chains.txt. Prints the table; with --write replaces the part
-of the document between the table markers."""
+"""The tables of docs/m2_chains.md from the last runs of blocks/chains/flow.py
+(build/blocks/chains/<block>/summary.json): the chain table (area, CIN -> COUT at 4 and 8 bits,
+delay per bit, energy per addition, per cell of chains.txt) and OpenSTA against the post-route
+simulation. Prints them; with --write replaces the parts of the document between the markers."""
 import argparse
 import json
 import os
@@ -12,7 +12,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from flow import REPO, block_name, read_chain_list  # noqa: E402
 
-BEGIN, END = "<!-- chain table: begin (blocks/chains/table.py) -->", "<!-- chain table: end -->"
+MARKERS = {"chain": ("<!-- chain table: begin (blocks/chains/table.py) -->", "<!-- chain table: end -->"),
+           "sta": ("<!-- sta table: begin (blocks/chains/table.py) -->", "<!-- sta table: end -->")}
 
 
 def summary(cell, bits):
@@ -51,21 +52,41 @@ def table(chains):
     return "\n".join(rows) + "\n"
 
 
+def sta_table(chains):
+    """OpenSTA against the post-route simulation, CIN -> COUT per block, corner and edge."""
+    rows = ["| block | corner | edge | ngspice RC | ngspice C only | OpenSTA | OpenSTA vs RC sim |",
+            "|---|---|---|---|---|---|---|"]
+    for cell, bits, _ in chains:
+        s = summary(cell, bits)
+        for corner in ("tt", "ss"):
+            sim = s and s.get(f"sim_{corner}")
+            if not sim:
+                continue
+            for e in ("rise", "fall"):
+                m, c, t = sim["delay_ps"][e], sim["c_only_delay_ps"][e], sim["sta_ps"][e]
+                rows.append(f"| {block_name(cell, bits)} | {corner} | {e} | {m:.0f} | {c:.0f} | {t:.0f} | "
+                            f"{(t - m) / m * 100:+.1f} % |")
+    return "\n".join(rows) + "\n"
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--list", default=f"{HERE}/chains.txt")
     ap.add_argument("--write", metavar="DOC", help="replace the table in DOC (e.g. docs/m2_chains.md)")
     a = ap.parse_args()
-    t = table(read_chain_list(a.list))
+    chains = read_chain_list(a.list)
+    tables = {"chain": table(chains), "sta": sta_table(chains)}
     if not a.write:
-        print(t, end="")
+        print("\n".join(tables.values()), end="")
         return 0
     text = open(a.write).read()
-    if BEGIN not in text or END not in text:
-        sys.exit(f"{a.write}: no table markers {BEGIN} ... {END}")
-    head, rest = text.split(BEGIN, 1)
-    open(a.write, "w").write(head + BEGIN + "\n" + t + END + rest.split(END, 1)[1])
-    print(f"table written into {a.write}")
+    for key, (begin, end) in MARKERS.items():
+        if begin not in text or end not in text:
+            sys.exit(f"{a.write}: no table markers {begin} ... {end}")
+        head, rest = text.split(begin, 1)
+        text = head + begin + "\n" + tables[key] + end + rest.split(end, 1)[1]
+    open(a.write, "w").write(text)
+    print(f"tables written into {a.write}")
     return 0
 
 

@@ -277,31 +277,13 @@ def powered_netlist(work, res):
 
 def magic(work, design, gds, pex=False):
     """Magic drc(full) on a flattened copy, hierarchical extraction for LVS and, with pex, an
-    extraction of the flat block with parasitic C (<design>.c.spice) and with R and C
-    (<design>.rc.spice) for simulation.
+    extraction of the flat block with parasitic C (signoff/pex/<design>_flat.pex.spice) and with
+    R and C (<design>_flat.rc.spice) for simulation.
     Returns (DRC count, categories, LVS netlist written)."""
     so = f"{work}/signoff"
-    # Flat, so wires coupling over the cells count; extresist adds the wire resistances.
-    pex_tcl = "" if not pex else f"""set t2 [::tcl::clock::milliseconds]
-file mkdir {so}/pex
-cd {so}/pex
-load {design}_flat
-select top cell
-extract do local
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice -o {so}/{design}.c.spice
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice extresist on
-ext2spice -o {so}/{design}.rc.spice
-puts "MAGIC_PEX_MS [expr {{[::tcl::clock::milliseconds] - $t2}}]"
-"""
+    # The flat copy goes to the project's extraction script (scripts/signoff/extract.tcl) in a
+    # second session: flat, so wires coupling over the cells count.
+    pex_tcl = f"file mkdir {so}/pex\nload {design}_flat\ngds write {so}/pex/{design}_flat.gds\n" if pex else ""
     tcl = f"""
 set t0 [::tcl::clock::milliseconds]
 gds flatglob *VIA*
@@ -340,9 +322,15 @@ puts "MAGIC_EXT_MS [expr {{[::tcl::clock::milliseconds] - $t1}}]"
     open(f"{so}/magic.tcl", "w").write(tcl)
     run("magic drc(full) + extraction",
         ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, f"{so}/magic.tcl"], f"{work}/logs/magic.log", cwd=so)
+    if pex:
+        open(f"{so}/pex/extract.tcl", "w").write(
+            f"set ::gds {so}/pex/{design}_flat.gds\nset ::top {design}_flat\n"
+            f"source {REPO}/scripts/signoff/extract.tcl\nquit -noprompt\n")
+        run("magic extraction of the flat block (C; R and C)",
+            ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, f"{so}/pex/extract.tcl"],
+            f"{work}/logs/magic_pex.log", cwd=f"{so}/pex")
     txt = open(f"{work}/logs/magic.log", errors="replace").read()
-    for k, lab in (("MAGIC_DRC_MS", "  (magic drc part)"), ("MAGIC_EXT_MS", "  (magic extraction part)"),
-                   ("MAGIC_PEX_MS", "  (magic RC extraction part)")):
+    for k, lab in (("MAGIC_DRC_MS", "  (magic drc part)"), ("MAGIC_EXT_MS", "  (magic extraction part)")):
         m = re.search(k + r" (\d+)", txt)
         if m:
             log(f"    {lab}: {int(m.group(1)) / 1000:.1f} s")
@@ -435,3 +423,29 @@ lvs "$c1 {design}" "$c2 {design}" {NETGEN_SETUP} {so}/lvs.txt -json
     if bad:
         summary += " | " + "; ".join(dict.fromkeys(bad))
     return ok, summary
+
+
+def route_and_sign_off(work, design, cfg, nproc, cdls, pex=False):
+    """ORFS, then sign-off of 6_final.gds: router DRC, Magic drc(full), the kit KLayout deck,
+    netgen LVS (our cells' CDLs in cdls). Returns (checks, results folder, GDS written); each check
+    is (name, ok, detail)."""
+    ok, why = orfs(work, design, cfg, nproc)
+    res = orfs_results(work, design)
+    gds = f"{res}/6_final.gds"
+    errs = orfs_errors(work)
+    if not os.path.isfile(gds):
+        return [("orfs", False, (why + "; " if why else "no 6_final.gds; ") + "; ".join(errs[:3]))], res, False
+    rdrc = orfs_route_drc(work, design)
+    checks = [("orfs", not errs, f"6_final.gds written; {len(errs)} ERROR lines" + (": " + errs[0] if errs else "")),
+              ("router drc", rdrc == 0, f"{rdrc} violations in 5_route_drc.rpt")]
+    count, cats, ext_ok = magic(work, design, gds, pex)
+    checks.append(("magic drc(full)", count == 0, f"{count} errors" + ("; " + "; ".join(cats[:6]) if cats else "")))
+    kcount, kcats = klayout_drc(work, design, gds)
+    checks.append(("klayout drc", kcount == 0,
+                   f"{kcount} items" + ("; " + ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items())) if kcats else "")))
+    if powered_netlist(work, res) and ext_ok:
+        lok, lsum = netgen_lvs(work, design, cdls)
+    else:
+        lok, lsum = False, "no extraction or no powered netlist"
+    checks.append(("netgen lvs", lok, lsum))
+    return checks, res, True

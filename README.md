@@ -21,8 +21,25 @@ two cores (integration tests 237 s, the OpenROAD block and its damaged copy abou
 each) and about 5 minutes on eight.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
-`make bench` (router benchmark), `make block` (the OpenROAD block), `make temps` (Liberty for
-every corner).
+`make bench` (router benchmark), `make block` (the OpenROAD block), `make chains` (every
+ripple-carry chain, 4 and 8 bits, and the table of `docs/m2_chains.md`), `make temps` (Liberty
+for every corner).
+
+## Ripple-carry chains
+
+`blocks/chains/chains.txt` lists full-adder cells (pins A B CIN SUM COUT) and widths, one line
+per cell: `sky130_fd_sc_hd__fa_1 4 8` gives `ripple4_fa_1` and `ripple8_fa_1`. Each block is placed
+and routed by ORFS, signed off (Magic drc(full), kit KLayout deck, netgen LVS), timed by OpenSTA
+at tt and ss, extracted with R and C by Magic and simulated by ngspice at tt 27 C / ss 125 C over
+the carry-propagate vector and 50 random vector pairs, every output checked against the Verilog
+model (`docs/m2_chains.md`; per-block numbers in `blocks/chains/<block>/report.txt`). Adding one
+of our cells is one line, e.g. `fa16_1 4 8` (`buffer=sky130_fd_sc_hd__buf_1/2` adds a kit buffer on
+the carry every 2 bits, for a carry that does not restore the level).
+
+`make test` runs the 4-bit chains and a damaged copy (the 4-bit kit chain routed with two sum
+outputs swapped; with our cells also a moved LEF pin) that must be rejected; the 8-bit chains are
+in `make chains` only. Measured pinned to two cores (`taskset -c 0,1`):
+CHAIN_TIMES
 
 ## For course staff: the M1 labs
 
@@ -61,6 +78,8 @@ submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
   on the extracted netlists; `make temps` regenerates all nine corners.
 - `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
   cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`).
+  `blocks/chains/`: the ripple-carry chains (`make chains`); `blocks/common/`: the ORFS and
+  sign-off steps both share.
 - `docs/`: measurements (`m1.md`) and benchmark reports (`bench/`).
 
 ## The template

@@ -24,12 +24,18 @@ The chains live in `blocks/chains/` (issue 14); the lead merges this section int
    Every output at the end of every vector must equal the Verilog model (iverilog on the same
    structural netlist with the cell's Verilog model; the model itself is checked to be A+B+CIN).
 6. Measured: CIN -> COUT (50 % to 50 %) on the carry-propagate vector with the RC and with the C-only
-   extraction (20 ps step), and the energy per addition = VDD x the supply charge over the 100 random
+   extraction (50 ps step), and the energy per addition = VDD x the supply charge over the 100 random
    vector changes / 100 (input sources' own energy not counted, like the M1 bench).
 
+Before simulating, every transistor body in the extracted netlists must sit on a supply port: one
+extraction (RC extraction in the same Magic session as the DRC) once left the n-channel bodies of
+ripple8_fa_1 on a floating net, and ngspice then showed every output stuck high.
+
 A damaged copy must be rejected: the 4-bit kit chain routed with S1 and S2 swapped signs off against
-its own netlist, so only the post-route simulation against the model can catch it; with our cells,
-the 4-bit chain of the first of them with its SUM LEF pin moved off its shape (allcells' damage).
+its own netlist, so only the post-route simulation against the model can catch it (it does: 106
+outputs differ at tt and at ss); the same run cuts one body loose in a copy of the extracted netlist
+and the body check must flag it. With our cells, the 4-bit chain of the first of them is also run
+with its SUM LEF pin moved off its shape (allcells' damage).
 
 ## Chain table
 
@@ -38,6 +44,10 @@ Area is the cells' area (n x the adder, plus buffers if any), not the die. Writt
 `blocks/chains/table.py` from the last `make chains`.
 
 <!-- chain table: begin (blocks/chains/table.py) -->
+| cell | corner | area 4 / 8 bits (um^2, cells) | CIN->COUT 4 bits (ps) | CIN->COUT 8 bits (ps) | per bit (ps) | energy per addition 4 / 8 bits (fJ) | OpenSTA CIN->COUT 4 / 8 bits (ps) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1757 | 3549 | 448 | 175 / 355 | 1580 / 3162 |
+| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5837 | 738 | 139 / 281 | 3517 / 7061 |
 <!-- chain table: end -->
 
 fa16_1 and fa28_1 (drawn in another branch) join with one line each in `blocks/chains/chains.txt`:
@@ -45,3 +55,45 @@ fa16_1 and fa28_1 (drawn in another branch) join with one line each in `blocks/c
 
 ## OpenSTA against the post-route simulation
 
+OpenSTA reads the kit's Liberty (tt_025C_1v80; at ss the kit's nearest, ss_100C_1v60, as the kit has
+no 125 C library) and OpenRCX's SPEF; ngspice runs on Magic's flat extraction at 27 C / 125 C.
+Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COUT, ps:
+
+<!-- sta table: begin (blocks/chains/table.py) -->
+| block | corner | edge | ngspice RC | ngspice C only | OpenSTA | OpenSTA vs RC sim |
+|---|---|---|---|---|---|---|
+| ripple4_fa_1 | tt | rise | 1064 | 890 | 758 | -28.8 % |
+| ripple4_fa_1 | tt | fall | 1757 | 1720 | 1580 | -10.0 % |
+| ripple4_fa_1 | ss | rise | 1655 | 1459 | 1414 | -14.6 % |
+| ripple4_fa_1 | ss | fall | 2883 | 2900 | 3517 | +22.0 % |
+| ripple8_fa_1 | tt | rise | 2158 | 1799 | 1515 | -29.8 % |
+| ripple8_fa_1 | tt | fall | 3549 | 3460 | 3162 | -10.9 % |
+| ripple8_fa_1 | ss | rise | 3370 | 2961 | 2845 | -15.6 % |
+| ripple8_fa_1 | ss | fall | 5837 | 5844 | 7061 | +21.0 % |
+<!-- sta table: end -->
+
+Both edges differ by more than 15 % somewhere, for two separate reasons:
+
+- **Wire and terminal resistance** (rising edge): the RC extraction is 18-20 % slower than the
+  C-only one on the rising carry (tt 4 bits: 1064 against 890 ps), and almost equal on the falling
+  one. OpenSTA's delay comes from the cell's Liberty table plus OpenRCX's wire RC; Magic's
+  `extresist` also puts resistance into the cells' own poly and local interconnect, which the
+  Liberty table (characterized on the kit's own extraction) does not see again.
+- **The kit's Liberty against the models we simulate with** (falling edge, above all at ss). A lone
+  kit fa_1, extracted by Magic with C, simulated at the Liberty's own table point (CIN slew and
+  COUT load of the table's 4th index each; `gatelabs spice-models` models):
+
+  | corner | Liberty CIN->COUT rise / fall (ps) | ngspice rise / fall (ps) |
+  |---|---|---|
+  | tt, slew 122 ps, load 8.85 fF (Liberty tt_025C) | 226 / 481 | 236 / 427 (25 C) |
+  | ss, slew 224 ps, load 13.06 fF (Liberty ss_100C_1v60) | 490 / 1121 | 454 / 796 (100 C), 450 / 780 (125 C) |
+
+  The kit's ss library is 29 % slower than the models on the falling carry already in one cell,
+  so OpenSTA is pessimistic on the ss fall (+21 to +22 % over the chain) although the simulation
+  runs 25 C hotter; the 125 C run is not slower than 100 C here (at 1.60 V the ss devices are near
+  their temperature-inversion point). At tt the Liberty is 4 % fast on the rise and 11 % slow on the
+  fall in one cell; along the chain the rise difference grows with the wire R above.
+
+So OpenSTA on the kit's Liberty is not a sign-off-grade estimate of this chain on either side: too
+optimistic on the rising carry at tt (-29 %), too pessimistic on the falling carry at ss (+21 %).
+The post-route simulation is the number the table uses.
