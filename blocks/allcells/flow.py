@@ -24,8 +24,8 @@ import sys
 import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "common"))
-from blockflow import (KIT, KIT_LIB, OURS, ORFS_STAGES, POWER_PINS, ROW_H, SITE_W, TIMES,  # noqa: E402
-                       damage_lef, floorplan, gds_top_cells, lib_cell_pins, log, parse_lef_macro,
+from blockflow import (KIT, KIT_LIB, OURS, POWER_PINS, ROW_H, SITE_W, TIMES,  # noqa: E402
+                       damage_lef, floorplan, gds_top_cells, lib_cell_pins, log, log_times_and_checks, parse_lef_macro,
                        route_and_sign_off, run, write_config)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -256,17 +256,7 @@ def main():
         sok, wns, serrs, _ = sta(work, res, lib, a.timing_report if not a.damage else None)
         checks.append(("opensta", sok and (wns is None or wns >= 0), f"wns {wns}" + ("; " + serrs[0] if serrs else "")))
 
-    log("")
-    log("stage times:")
-    for st, dt in TIMES:
-        log(f"  {dt:7.1f} s  {st}")
-        if st.startswith("orfs make"):
-            for sst, sdt in ORFS_STAGES:
-                log(f"  {sdt:7.1f} s  {sst}")
-    log(f"  {time.time() - t_all:7.1f} s  total")
-    log("")
-    for n, o, d in checks:
-        log(f"  {'ok  ' if o else 'FAIL'} {n:18s} {d}")
+    log_times_and_checks(t_all, checks)
     passed = all(o for _, o, _ in checks)
     summary = {"pass": passed, "checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
                "times": TIMES, "damage": damage_note}

@@ -32,8 +32,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "common"))
-from blockflow import (KIT, KIT_LIB_DIR, ORFS_STAGES, OURS, PDK, PLAT, ROW_H, TIMES,  # noqa: E402
-                       damage_lef, floorplan, lib_cell_pins, log, parse_lef_macro,
+from blockflow import (KIT, KIT_LIB_DIR, OURS, PDK, PLAT, ROW_H, TIMES,  # noqa: E402
+                       damage_lef, floorplan, lib_cell_pins, log, log_times_and_checks, parse_lef_macro,
                        route_and_sign_off, run, write_config)
 
 REPO = os.path.dirname(os.path.dirname(HERE))
@@ -88,8 +88,9 @@ def short(cell):
     return cell[len(KIT):] if cell.startswith(KIT) else cell
 
 
-def block_name(cell, bits):
-    return f"ripple{bits}_{short(cell)}"
+def block_name(cell, bits, buffer=None):
+    """ripple<bits>_<cell>, with _buf<k> when the carry is buffered every k bits."""
+    return f"ripple{bits}_{short(cell)}" + (f"_buf{buffer[1]}" if buffer else "")
 
 
 class Cell:
@@ -362,7 +363,7 @@ def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns, tag, 
 
 # ---------------------------------------------------------------------------------------------
 def run_block(root, cell, bits, damage, nproc):
-    design = block_name(cell.name, bits)
+    design = block_name(cell.name, bits, cell.buffer)
     tag = design + (f"-damaged-{damage}" if damage else "")
     work = f"{REPO}/build/blocks/chains/{tag}"
     if os.path.isdir(work):
@@ -487,16 +488,7 @@ def run_block(root, cell, bits, damage, nproc):
                     f"OpenSTA {sta_ps[e]:.1f} ps (STA vs sim {diff})")
             log(f"  {corner.name} energy per addition: {sim['energy_fj']} fJ")
 
-    log("stage times:")
-    for st_name, dt in TIMES:
-        log(f"  {dt:7.1f} s  {st_name}")
-        if st_name.startswith("orfs make"):
-            for sst, sdt in ORFS_STAGES:
-                log(f"  {sdt:7.1f} s  {sst}")
-    total = time.time() - t_all
-    log(f"  {total:7.1f} s  total")
-    for n, o, d in checks:
-        log(f"  {'ok  ' if o else 'FAIL'} {n:18s} {d}")
+    total = log_times_and_checks(t_all, checks)
     report.update({"checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
                    "times": TIMES[:], "total_s": total})
     json.dump(report, open(f"{work}/summary.json", "w"), indent=1)
@@ -566,10 +558,10 @@ def main():
         if problems:
             for p in problems:
                 log("  input problem: " + p)
-            results.append((block_name(name, bits), False))
+            results.append((block_name(name, bits, buffer), False))
             continue
         ok, _ = run_block(os.path.abspath(a.root), cell, bits, a.damage, a.nproc)
-        results.append((block_name(name, bits), ok))
+        results.append((block_name(name, bits, buffer), ok))
     log("")
     for n, ok in results:
         log(f"  {'PASS' if ok else 'FAIL'} {n}")

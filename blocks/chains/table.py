@@ -16,8 +16,8 @@ MARKERS = {"chain": ("<!-- chain table: begin (blocks/chains/table.py) -->", "<!
            "sta": ("<!-- sta table: begin (blocks/chains/table.py) -->", "<!-- sta table: end -->")}
 
 
-def summary(cell, bits):
-    path = f"{REPO}/build/blocks/chains/{block_name(cell, bits)}/summary.json"
+def summary(cell, bits, buffer):
+    path = f"{REPO}/build/blocks/chains/{block_name(cell, bits, buffer)}/summary.json"
     if not os.path.isfile(path):
         return None
     s = json.load(open(path))
@@ -31,12 +31,13 @@ def worst(sim):
 
 
 def table(chains):
-    cells = list(dict.fromkeys(c for c, _, _ in chains))
+    cells = list(dict.fromkeys((c, buf) for c, _, buf in chains))
     rows = ["| cell | corner | area 4 / 8 bits (um^2, cells) | CIN->COUT 4 bits (ps) | CIN->COUT 8 bits (ps) "
             "| per bit (ps) | energy per addition 4 / 8 bits (fJ) | OpenSTA CIN->COUT 4 / 8 bits (ps) |",
             "|---|---|---|---|---|---|---|---|"]
-    for cell in cells:
-        s4, s8 = summary(cell, 4), summary(cell, 8)
+    for cell, buf in cells:
+        s4, s8 = summary(cell, 4, buf), summary(cell, 8, buf)
+        label = cell + (f" + {buf[0]} every {buf[1]} bits" if buf else "")
         for corner in ("tt", "ss"):
             def get(s, f):
                 return "n/a" if s is None or f"sim_{corner}" not in s else f(s)
@@ -48,7 +49,7 @@ def table(chains):
                  f"{get(s8, lambda s: '%.0f' % s[f'sim_{corner}']['energy_fj'])}"
             sta = f"{get(s4, lambda s: '%.0f' % max(s[f'sim_{corner}']['sta_ps'].values()))} / " \
                   f"{get(s8, lambda s: '%.0f' % max(s[f'sim_{corner}']['sta_ps'].values()))}"
-            rows.append(f"| {cell} | {corner} | {area} | {d4} | {d8} | {per} | {en} | {sta} |")
+            rows.append(f"| {label} | {corner} | {area} | {d4} | {d8} | {per} | {en} | {sta} |")
     return "\n".join(rows) + "\n"
 
 
@@ -56,15 +57,15 @@ def sta_table(chains):
     """OpenSTA against the post-route simulation, CIN -> COUT per block, corner and edge."""
     rows = ["| block | corner | edge | ngspice RC | ngspice C only | OpenSTA | OpenSTA vs RC sim |",
             "|---|---|---|---|---|---|---|"]
-    for cell, bits, _ in chains:
-        s = summary(cell, bits)
+    for cell, bits, buf in chains:
+        s = summary(cell, bits, buf)
         for corner in ("tt", "ss"):
             sim = s and s.get(f"sim_{corner}")
             if not sim:
                 continue
             for e in ("rise", "fall"):
                 m, c, t = sim["delay_ps"][e], sim["c_only_delay_ps"][e], sim["sta_ps"][e]
-                rows.append(f"| {block_name(cell, bits)} | {corner} | {e} | {m:.0f} | {c:.0f} | {t:.0f} | "
+                rows.append(f"| {block_name(cell, bits, buf)} | {corner} | {e} | {m:.0f} | {c:.0f} | {t:.0f} | "
                             f"{(t - m) / m * 100:+.1f} % |")
     return "\n".join(rows) + "\n"
 

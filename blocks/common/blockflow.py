@@ -449,3 +449,20 @@ def route_and_sign_off(work, design, cfg, nproc, cdls, pex=False):
         lok, lsum = False, "no extraction or no powered netlist"
     checks.append(("netgen lvs", lok, lsum))
     return checks, res, True
+
+
+def log_times_and_checks(t_all, checks):
+    """Stage times (ORFS broken into its stages) and the check lines; returns the total seconds."""
+    log("")
+    log("stage times:")
+    for stage, dt in TIMES:
+        log(f"  {dt:7.1f} s  {stage}")
+        if stage.startswith("orfs make"):
+            for sst, sdt in ORFS_STAGES:
+                log(f"  {sdt:7.1f} s  {sst}")
+    total = time.time() - t_all
+    log(f"  {total:7.1f} s  total")
+    log("")
+    for n, o, d in checks:
+        log(f"  {'ok  ' if o else 'FAIL'} {n:18s} {d}")
+    return total

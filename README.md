@@ -16,7 +16,8 @@ Run the tests (what CI runs through `.ci/run`):
 
     make test
 
-`make test` prints each stage's wall time; from a fresh clone it took 485 s pinned to
+`make test` prints each stage's wall time; from a fresh clone, before the ripple-carry chain
+stages (below) were added, it took 485 s pinned to
 two cores (integration tests 237 s, the OpenROAD block and its damaged copy about 50 s
 each) and about 5 minutes on eight.
 
@@ -39,7 +40,11 @@ the carry every 2 bits, for a carry that does not restore the level).
 `make test` runs the 4-bit chains and a damaged copy (the 4-bit kit chain routed with two sum
 outputs swapped; with our cells also a moved LEF pin) that must be rejected; the 8-bit chains are
 in `make chains` only. Measured pinned to two cores (`taskset -c 0,1`):
-CHAIN_TIMES
+the 4-bit kit chain took 147 s and its damaged copy 139 s on a quiet machine (189 s and 219 s
+under load), `make chains` (4 and 8 bits) 431 s, of which ripple8_fa_1 308 s (491 s under load).
+With fa16_1 and fa28_1 listed, the 4-bit blocks and damaged copies add about 13-16 minutes to
+`make test`; the three 8-bit blocks would add 15-25 more, too close to CI's hour, so they stay in
+`make chains`.
 
 ## For course staff: the M1 labs
 

@@ -46,12 +46,27 @@ Area is the cells' area (n x the adder, plus buffers if any), not the die. Writt
 <!-- chain table: begin (blocks/chains/table.py) -->
 | cell | corner | area 4 / 8 bits (um^2, cells) | CIN->COUT 4 bits (ps) | CIN->COUT 8 bits (ps) | per bit (ps) | energy per addition 4 / 8 bits (fJ) | OpenSTA CIN->COUT 4 / 8 bits (ps) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1757 | 3549 | 448 | 175 / 355 | 1580 / 3162 |
-| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5837 | 738 | 139 / 281 | 3517 / 7061 |
+| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1756 | 3553 | 449 | 175 / 355 | 1580 / 3162 |
+| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
 <!-- chain table: end -->
 
 fa16_1 and fa28_1 (drawn in another branch) join with one line each in `blocks/chains/chains.txt`:
-`fa16_1 4 8` and `fa28_1 4 8`; then `make chains` fills their rows.
+`fa16_1 4 8` and `fa28_1 4 8`; then `make chains` fills their rows. What the line needs is what
+every cell of ours has once merged: `cells/<cell>/<cell>.cdl` and `.v`, the built
+`build/cells/<cell>/<cell>.{lef,gds}` (`make cells`), and the cell in
+`lib/gatelabs__tt_027C_1v80.lib` and `lib/gatelabs__ss_125C_1v60.lib` (`make temps`), with the pins
+A B CIN SUM COUT (the flow refuses any other set, naming the file). If a chain of fa16_1's TG carry
+fails the simulation for want of drive, `fa16_1 4 8 buffer=sky130_fd_sc_hd__buf_1/<k>` puts a kit
+buffer on the carry after every k bits (block `ripple8_fa16_1_buf<k>`; the buffers count in its
+area); the smallest k that passes is the fewest buffers.
+
+## Times
+
+Pinned to two cores (`taskset -c 0,1`), per block: ripple4_fa_1 122-189 s (ORFS 70-115 s, most of
+it global and detailed routing; ngspice 70-150 s, tt and ss side by side), ripple8_fa_1 308-491 s
+(ngspice 220-300 s: twice the outputs and twice the vector period), the damaged 4-bit run 139-219 s.
+The spread is the shared machine's load. `make test` runs the 4-bit blocks and the damaged copies;
+the 8-bit blocks run in `make chains` (see the README).
 
 ## OpenSTA against the post-route simulation
 
@@ -62,21 +77,21 @@ Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COU
 <!-- sta table: begin (blocks/chains/table.py) -->
 | block | corner | edge | ngspice RC | ngspice C only | OpenSTA | OpenSTA vs RC sim |
 |---|---|---|---|---|---|---|
-| ripple4_fa_1 | tt | rise | 1064 | 890 | 758 | -28.8 % |
-| ripple4_fa_1 | tt | fall | 1757 | 1720 | 1580 | -10.0 % |
-| ripple4_fa_1 | ss | rise | 1655 | 1459 | 1414 | -14.6 % |
-| ripple4_fa_1 | ss | fall | 2883 | 2900 | 3517 | +22.0 % |
-| ripple8_fa_1 | tt | rise | 2158 | 1799 | 1515 | -29.8 % |
-| ripple8_fa_1 | tt | fall | 3549 | 3460 | 3162 | -10.9 % |
-| ripple8_fa_1 | ss | rise | 3370 | 2961 | 2845 | -15.6 % |
-| ripple8_fa_1 | ss | fall | 5837 | 5844 | 7061 | +21.0 % |
+| ripple4_fa_1 | tt | rise | 1071 | 898 | 758 | -29.2 % |
+| ripple4_fa_1 | tt | fall | 1756 | 1722 | 1580 | -10.0 % |
+| ripple4_fa_1 | ss | rise | 1657 | 1461 | 1414 | -14.7 % |
+| ripple4_fa_1 | ss | fall | 2883 | 2899 | 3517 | +22.0 % |
+| ripple8_fa_1 | tt | rise | 2172 | 1816 | 1515 | -30.3 % |
+| ripple8_fa_1 | tt | fall | 3553 | 3468 | 3162 | -11.0 % |
+| ripple8_fa_1 | ss | rise | 3376 | 2969 | 2845 | -15.7 % |
+| ripple8_fa_1 | ss | fall | 5838 | 5846 | 7061 | +20.9 % |
 <!-- sta table: end -->
 
 Both edges differ by more than 15 % somewhere, for two separate reasons:
 
-- **Wire and terminal resistance** (rising edge): the RC extraction is 18-20 % slower than the
-  C-only one on the rising carry (tt 4 bits: 1064 against 890 ps), and almost equal on the falling
-  one. OpenSTA's delay comes from the cell's Liberty table plus OpenRCX's wire RC; Magic's
+- **Wire and terminal resistance** (rising edge): the RC extraction is 19-20 % slower than the
+  C-only one on the rising carry at tt (4 bits: 1071 against 898 ps) and 13-14 % at ss, and within
+  3 % on the falling one. OpenSTA's delay comes from the cell's Liberty table plus OpenRCX's wire RC; Magic's
   `extresist` also puts resistance into the cells' own poly and local interconnect, which the
   Liberty table (characterized on the kit's own extraction) does not see again.
 - **The kit's Liberty against the models we simulate with** (falling edge, above all at ss). A lone
@@ -95,5 +110,6 @@ Both edges differ by more than 15 % somewhere, for two separate reasons:
   fall in one cell; along the chain the rise difference grows with the wire R above.
 
 So OpenSTA on the kit's Liberty is not a sign-off-grade estimate of this chain on either side: too
-optimistic on the rising carry at tt (-29 %), too pessimistic on the falling carry at ss (+21 %).
+optimistic on the rising carry at tt (-29 to -30 %), too pessimistic on the falling carry at ss
+(+21 to +22 %).
 The post-route simulation is the number the table uses.
