@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
 GATELABS := target/release/gatelabs
 
-.PHONY: all install cells check test temps bench block adders
+.PHONY: all install cells check test temps bench block adders chains
 all: install cells check
 
 install:
@@ -37,3 +37,6 @@ ADDERS_JOBS ?= 3
 adders: install
 	@$(GATELABS) adders $(KIT_ADDERS) $(M2_CELLS) --jobs $(ADDERS_JOBS) --out docs/m2 --report docs/m2.md
 	@.venv/bin/python scripts/adders/plot.py docs/m2/sweep.csv docs/m2
+
+chains: cells
+	@bash blocks/chains/run.sh all

@@ -37,6 +37,17 @@ enum Command {
     Datasheet(gatelabs::views::datasheet::DatasheetArgs),
     /// The M2 adder bench: delay, power and PDP of cells (ours and the kit's) over VDD and temperature.
     Adders(gatelabs::adderbench::AddersArgs),
+    /// Print the ngspice model lines (includes, .temp) of a corner for decks written by scripts.
+    SpiceModels {
+        /// tt, ss or ff (each at its own supply voltage)
+        #[arg(long)]
+        process: gatelabs::charz::corner::Process,
+        #[arg(long)]
+        temp: f64,
+        /// Also write the tool's ngspice settings as DIR/.spiceinit
+        #[arg(long, value_name = "DIR")]
+        spiceinit: Option<std::path::PathBuf>,
+    },
 }
 
 fn main() -> ExitCode {
@@ -55,6 +66,11 @@ fn main() -> ExitCode {
         Command::Characterize(args) => gatelabs::views::library::run_command(&args),
         Command::Datasheet(args) => gatelabs::views::datasheet::run_command(&args),
         Command::Adders(args) => gatelabs::adderbench::run_command(&args),
+        Command::SpiceModels { process, temp, spiceinit } => {
+            let corner = gatelabs::charz::corner::Corner::new(process, temp);
+            print!("{}", gatelabs::models::model_header(&corner));
+            spiceinit.map_or(Ok(()), |dir| gatelabs::models::write_spiceinit(&dir).map_err(Into::into))
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -34,6 +34,12 @@ pub fn spice_models(corner: &Corner) -> String {
     model_lines(CHOSEN, corner)
 }
 
+/// The model part of a deck written outside the tool (the block flows under blocks/, through
+/// `gatelabs spice-models`): the [`CHOSEN`] models for `corner` and its temperature.
+pub fn model_header(corner: &Corner) -> String {
+    format!("* models for {} (supply {} V)\n{}.temp {}\n", corner.name(), corner.supply_volts, spice_models(corner), corner.temperature_c)
+}
+
 /// Write [`SPICEINIT`] as `dir/.spiceinit`, where ngspice run in `dir` reads it.
 pub fn write_spiceinit(dir: &Path) -> std::io::Result<()> {
     std::fs::write(dir.join(".spiceinit"), SPICEINIT)

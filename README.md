@@ -16,14 +16,36 @@ Run the tests (what CI runs through `.ci/run`):
 
     make test
 
-`make test` prints each stage's wall time; from a fresh clone it took 485 s pinned to
+`make test` prints each stage's wall time; from a fresh clone, before the ripple-carry chain
+stages (below) were added, it took 485 s pinned to
 two cores (integration tests 237 s, the OpenROAD block and its damaged copy about 50 s
 each) and about 5 minutes on eight.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmark), `make block` (the OpenROAD block), `make temps` (Liberty for
 every corner), `make adders` (the M2 adder bench: our adders beside the kit's, extracted, over
-VDD and temperature; writes `docs/m2.md`, `docs/m2/sweep.csv` and plots).
+VDD and temperature; writes `docs/m2.md`, `docs/m2/sweep.csv` and plots), `make chains` (every
+ripple-carry chain, 4 and 8 bits, and the table of `docs/m2_chains.md`).
+
+## Ripple-carry chains
+
+`blocks/chains/chains.txt` lists full-adder cells (pins A B CIN SUM COUT) and widths, one line
+per cell: `sky130_fd_sc_hd__fa_1 4 8` gives `ripple4_fa_1` and `ripple8_fa_1`. Each block is placed
+and routed by ORFS, signed off (Magic drc(full), kit KLayout deck, netgen LVS), timed by OpenSTA
+at tt and ss, extracted with R and C by Magic and simulated by ngspice at tt 27 C / ss 125 C over
+the carry-propagate vector and 50 random vector pairs, every output checked against the Verilog
+model (`docs/m2_chains.md`; per-block numbers in `blocks/chains/<block>/report.txt`). Adding one
+of our cells is one line, e.g. `fa16_1 4 8` (`buffer=sky130_fd_sc_hd__buf_1/2` adds a kit buffer on
+the carry every 2 bits, for a carry that does not restore the level).
+
+`make test` runs the 4-bit chains and a damaged copy (the 4-bit kit chain routed with two sum
+outputs swapped; with our cells also a moved LEF pin) that must be rejected; the 8-bit chains are
+in `make chains` only. Measured pinned to two cores (`taskset -c 0,1`):
+the 4-bit kit chain took 147 s and its damaged copy 139 s on a quiet machine (189 s and 219 s
+under load), `make chains` (4 and 8 bits) 431 s, of which ripple8_fa_1 308 s (491 s under load).
+With fa16_1 and fa28_1 listed, the 4-bit blocks and damaged copies add about 13-16 minutes to
+`make test`; the three 8-bit blocks would add 15-25 more, too close to CI's hour, so they stay in
+`make chains`.
 
 ## For course staff: the M1 labs
 
@@ -68,7 +90,10 @@ submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
   regenerates all nine corners.
 - `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
   cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`).
-- `docs/`: measurements (`m1.md`, `m2.md` with `m2/`) and benchmark reports (`bench/`).
+  `blocks/chains/`: the ripple-carry chains (`make chains`); `blocks/common/`: the ORFS and
+  sign-off steps both share.
+- `docs/`: measurements (`m1.md`; `m2.md` with `m2/` from `make adders`, `m2_cells.md`,
+  `m2_chains.md`; `m3.md`), models and Liberty notes, benchmark reports (`bench/`).
 
 ## The template
 

@@ -1,0 +1,115 @@
+# M2 ripple-carry chains
+
+An adder cell is judged by how it behaves when a real router has wired it into a chain: 4- and
+8-bit ripple-carry adders, placed and routed by OpenROAD, signed off, then simulated after routing.
+The chains live in `blocks/chains/` (issue 14); the lead merges this section into `docs/m2.md`.
+
+## What is run, per block
+
+`blocks/chains/flow.py` builds `ripple<n>_<cell>` from one line of `blocks/chains/chains.txt`:
+
+1. a structural netlist `A0..A<n-1>, B0.., CIN -> S0..S<n-1>, COUT`, bit i's COUT driving bit i+1's CIN;
+2. ORFS (sky130hd) place and route with the kit's tap and fill cells; the netlist is kept as written
+   (no resizing or buffering);
+3. sign-off of the merged `6_final.gds`: Magic `drc(full)` 0, the kit KLayout deck (feol, beol,
+   offgrid) 0, netgen LVS unique against OpenROAD's powered netlist (kit SPICE, our CDLs);
+4. OpenSTA with the Liberty of the cell and OpenRCX's SPEF: CIN -> COUT (rise and fall) and the
+   worst input -> S<n-1>, at tt and ss;
+5. Magic extraction of the flat routed block with parasitic C, and with R and C (`extresist`);
+   ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V (model lines from `gatelabs spice-models`, the
+   characterizer's own). Inputs are ideal ramps of 100 ps (0-100 %, i.e. 60 ps 20-80 %, the slew
+   OpenSTA is given), every output loaded with 5 fF (OpenSTA's load too). Vectors: the
+   carry-propagate vector (A = 0101.., B = its complement, CIN rising then falling), then 50 random
+   vector pairs (seed 14), each vector held for three times OpenSTA's worst input -> S<n-1> delay.
+   Every output at the end of every vector must equal the Verilog model (iverilog on the same
+   structural netlist with the cell's Verilog model; the model itself is checked to be A+B+CIN).
+6. Measured: CIN -> COUT (50 % to 50 %) on the carry-propagate vector with the RC and with the C-only
+   extraction (50 ps step), and the energy per addition = VDD x the supply charge over the 100 random
+   vector changes / 100 (input sources' own energy not counted, like the M1 bench).
+
+Before simulating, every transistor body in the extracted netlists must sit on a supply port: one
+extraction (RC extraction in the same Magic session as the DRC) once left the n-channel bodies of
+ripple8_fa_1 on a floating net, and ngspice then showed every output stuck high.
+
+A damaged copy must be rejected: the 4-bit kit chain routed with S1 and S2 swapped signs off against
+its own netlist, so only the post-route simulation against the model can catch it (it does: 106
+outputs differ at tt and at ss); the same run cuts one body loose in a copy of the extracted netlist
+and the body check must flag it. With our cells, the 4-bit chain of the first of them is also run
+with its SUM LEF pin moved off its shape (allcells' damage).
+
+## Chain table
+
+"CIN->COUT" is the slower edge of the post-route (RC) simulation; per bit = (8-bit - 4-bit) / 4.
+Area is the cells' area (n x the adder, plus buffers if any), not the die. Written by
+`blocks/chains/table.py` from the last `make chains`.
+
+<!-- chain table: begin (blocks/chains/table.py) -->
+| cell | corner | area 4 / 8 bits (um^2, cells) | CIN->COUT 4 bits (ps) | CIN->COUT 8 bits (ps) | per bit (ps) | energy per addition 4 / 8 bits (fJ) | OpenSTA CIN->COUT 4 / 8 bits (ps) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1756 | 3553 | 449 | 175 / 355 | 1580 / 3162 |
+| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
+<!-- chain table: end -->
+
+fa16_1 and fa28_1 (drawn in another branch) join with one line each in `blocks/chains/chains.txt`:
+`fa16_1 4 8` and `fa28_1 4 8`; then `make chains` fills their rows. What the line needs is what
+every cell of ours has once merged: `cells/<cell>/<cell>.cdl` and `.v`, the built
+`build/cells/<cell>/<cell>.{lef,gds}` (`make cells`), and the cell in
+`lib/gatelabs__tt_027C_1v80.lib` and `lib/gatelabs__ss_125C_1v60.lib` (`make temps`), with the pins
+A B CIN SUM COUT (the flow refuses any other set, naming the file). If a chain of fa16_1's TG carry
+fails the simulation for want of drive, `fa16_1 4 8 buffer=sky130_fd_sc_hd__buf_1/<k>` puts a kit
+buffer on the carry after every k bits (block `ripple8_fa16_1_buf<k>`; the buffers count in its
+area); the smallest k that passes is the fewest buffers.
+
+## Times
+
+Pinned to two cores (`taskset -c 0,1`), per block: ripple4_fa_1 122-189 s (ORFS 70-115 s, most of
+it global and detailed routing; ngspice 70-150 s, tt and ss side by side), ripple8_fa_1 308-491 s
+(ngspice 220-300 s: twice the outputs and twice the vector period), the damaged 4-bit run 139-219 s.
+The spread is the shared machine's load. `make test` runs the 4-bit blocks and the damaged copies;
+the 8-bit blocks run in `make chains` (see the README).
+
+## OpenSTA against the post-route simulation
+
+OpenSTA reads the kit's Liberty (tt_025C_1v80; at ss the kit's nearest, ss_100C_1v60, as the kit has
+no 125 C library) and OpenRCX's SPEF; ngspice runs on Magic's flat extraction at 27 C / 125 C.
+Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COUT, ps:
+
+<!-- sta table: begin (blocks/chains/table.py) -->
+| block | corner | edge | ngspice RC | ngspice C only | OpenSTA | OpenSTA vs RC sim |
+|---|---|---|---|---|---|---|
+| ripple4_fa_1 | tt | rise | 1071 | 898 | 758 | -29.2 % |
+| ripple4_fa_1 | tt | fall | 1756 | 1722 | 1580 | -10.0 % |
+| ripple4_fa_1 | ss | rise | 1657 | 1461 | 1414 | -14.7 % |
+| ripple4_fa_1 | ss | fall | 2883 | 2899 | 3517 | +22.0 % |
+| ripple8_fa_1 | tt | rise | 2172 | 1816 | 1515 | -30.3 % |
+| ripple8_fa_1 | tt | fall | 3553 | 3468 | 3162 | -11.0 % |
+| ripple8_fa_1 | ss | rise | 3376 | 2969 | 2845 | -15.7 % |
+| ripple8_fa_1 | ss | fall | 5838 | 5846 | 7061 | +20.9 % |
+<!-- sta table: end -->
+
+Both edges differ by more than 15 % somewhere, for two separate reasons:
+
+- **Wire and terminal resistance** (rising edge): the RC extraction is 19-20 % slower than the
+  C-only one on the rising carry at tt (4 bits: 1071 against 898 ps) and 13-14 % at ss, and within
+  3 % on the falling one. OpenSTA's delay comes from the cell's Liberty table plus OpenRCX's wire RC; Magic's
+  `extresist` also puts resistance into the cells' own poly and local interconnect, which the
+  Liberty table (characterized on the kit's own extraction) does not see again.
+- **The kit's Liberty against the models we simulate with** (falling edge, above all at ss). A lone
+  kit fa_1, extracted by Magic with C, simulated at the Liberty's own table point (CIN slew and
+  COUT load of the table's 4th index each; `gatelabs spice-models` models):
+
+  | corner | Liberty CIN->COUT rise / fall (ps) | ngspice rise / fall (ps) |
+  |---|---|---|
+  | tt, slew 122 ps, load 8.85 fF (Liberty tt_025C) | 226 / 481 | 236 / 427 (25 C) |
+  | ss, slew 224 ps, load 13.06 fF (Liberty ss_100C_1v60) | 490 / 1121 | 454 / 796 (100 C), 450 / 780 (125 C) |
+
+  The kit's ss library is 29 % slower than the models on the falling carry already in one cell,
+  so OpenSTA is pessimistic on the ss fall (+21 to +22 % over the chain) although the simulation
+  runs 25 C hotter; the 125 C run is not slower than 100 C here (at 1.60 V the ss devices are near
+  their temperature-inversion point). At tt the Liberty is 4 % fast on the rise and 11 % slow on the
+  fall in one cell; along the chain the rise difference grows with the wire R above.
+
+So OpenSTA on the kit's Liberty is not a sign-off-grade estimate of this chain on either side: too
+optimistic on the rising carry at tt (-29 to -30 %), too pessimistic on the falling carry at ss
+(+21 to +22 %).
+The post-route simulation is the number the table uses.
