@@ -508,11 +508,12 @@ fn opensta_times_a_netlist_of_our_cells() {
                 .lines()
                 .find(|l| l.trim_start().starts_with(&format!("{pin} input (")))
                 .unwrap_or_else(|| panic!("no load pin {pin}:\n{text}"));
+            // OpenSTA prints 5 decimals and may round the last one the other way.
             let shown = format!("{lo:.5}-{hi:.5}");
-            assert!(
-                line.ends_with(&shown) || (lo == hi && line.ends_with(&format!("{lo:.5}"))),
-                "{pin}: expected capacitance {shown} (rise/fall from our library) in {line:?}"
-            );
+            let printed: Vec<f64> = line.rsplit(' ').next().unwrap_or("").split('-').filter_map(|v| v.parse().ok()).collect();
+            let expected = if lo == hi { vec![lo] } else { vec![lo, hi] };
+            let within_last_digit = printed.len() == expected.len() && printed.iter().zip(&expected).all(|(p, e)| (p - e).abs() <= 1.0e-5);
+            assert!(within_last_digit, "{pin}: expected capacitance {shown} (rise/fall from our library) in {line:?}");
         } else {
             let section = text
                 .split("== through ")

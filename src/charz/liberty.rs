@@ -225,10 +225,12 @@ pub const MAX_TRANSITION_NS: f64 = SLEW_RANGE_NS.1;
 /// that input so closely (a pass gate) that at that slew the output's transition exceeds
 /// [`MAX_TRANSITION_NS`] even at the smallest load; then the slew where that output's table
 /// crosses the limit along its diagonal, which leaves the output a load range to drive.
+/// A table whose transition falls with load (ha_1's COUT, passed from A) may never cross
+/// the diagonal; its slew is then capped where the smallest load crosses the limit.
 pub fn input_max_transition_ns(c: &CellCharacterization, input: &str) -> f64 {
     let limit = default_transition_tables(c, |a| a.input == input)
         .filter(|t| t.interpolate(MAX_TRANSITION_NS, t.index_2[0]) > MAX_TRANSITION_NS)
-        .map(|t| t.diagonal_limit(MAX_TRANSITION_NS).0)
+        .map(|t| t.diagonal_limit(MAX_TRANSITION_NS).0.min(t.slew_limit_at(MAX_TRANSITION_NS, t.index_2[0])))
         .fold(MAX_TRANSITION_NS, f64::min);
     floor_significant(limit)
 }

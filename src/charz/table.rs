@@ -115,6 +115,28 @@ impl Table {
         best
     }
 
+    /// The largest slew at which the table at `load` stays within `limit` (bisection on the
+    /// slew axis; the first index slew if even that exceeds it, the last if none does).
+    pub fn slew_limit_at(&self, limit: f64, load: f64) -> f64 {
+        let (first, last) = (self.index_1[0], *self.index_1.last().expect("tables have slews"));
+        if self.interpolate(last, load) <= limit {
+            return last;
+        }
+        if self.interpolate(first, load) > limit {
+            return first;
+        }
+        let (mut low, mut high) = (first, last);
+        for _ in 0..50 {
+            let mid = (low + high) / 2.0;
+            if self.interpolate(mid, load) > limit {
+                high = mid;
+            } else {
+                low = mid;
+            }
+        }
+        low
+    }
+
     /// The point (slew, load) where the table first exceeds `limit` walking the table's
     /// diagonal (slew and load each at the same fraction of their geometric index), or the
     /// last index point if it never does: an even split of the limit between the two axes.
@@ -155,4 +177,28 @@ fn segment(index: &[f64], x: f64) -> (usize, f64) {
         .unwrap_or(last)
         .min(last);
     (i, (x - index[i]) / (index[i + 1] - index[i]))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::Table;
+
+    /// A pass-through output: transition follows the input slew and falls with load, as
+    /// ha_1's COUT (passed from A) does.
+    fn pass_through() -> Table {
+        Table {
+            index_1: vec![0.01, 0.5, 1.5],
+            index_2: vec![0.0005, 0.01, 0.18],
+            values: vec![vec![0.02, 0.1, 0.8], vec![0.5, 0.5, 0.8], vec![1.6, 1.5, 1.3]],
+        }
+    }
+
+    #[test]
+    fn a_table_falling_with_load_never_crosses_its_diagonal_but_its_smallest_load_does() {
+        let t = pass_through();
+        assert_eq!(t.diagonal_limit(1.5).0, 1.5, "the diagonal ends at 1.3, under the limit");
+        let slew = t.slew_limit_at(1.5, t.index_2[0]);
+        assert!((slew - (0.5 + (1.5 - 0.5) / (1.6 - 0.5) * 1.0)).abs() < 1e-9, "{slew}");
+        assert!(t.interpolate(slew, t.index_2[0]) <= 1.5 + 1e-12);
+    }
 }
