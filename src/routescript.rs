@@ -5,10 +5,10 @@
 //! Without a `router` line only the nets named by `order` or `net` are wired.
 //!
 //! ```text
-//! router maze                       # default router for every net: maze | track
+//! router negotiated                 # default router for every net: negotiated | maze | track
 //! order Y A                         # routed first, in this order; other nets follow by name
-//! cost length=1 bend=100 via=1000 met1=1
-//! net A router=track                # per-net router and costs
+//! cost length=1 bend=100 via=1000 met1=1 share=1000 growth=150
+//! net A router=track                # per-net router and costs (not share/growth)
 //! block li1 0.50 1.00 0.80 1.20     # rectangle (um) no net may use
 //! fixed met1 A 0.20 1.00 1.60 1.14  # a kept wire of net A
 //! ```
@@ -34,7 +34,8 @@ fn parse_router(s: &str) -> Result<RouterKind, String> {
     match s {
         "maze" => Ok(RouterKind::Maze),
         "track" => Ok(RouterKind::Track),
-        _ => Err(format!("expected router `maze` or `track`, found `{s}`")),
+        "negotiated" => Ok(RouterKind::Negotiated),
+        _ => Err(format!("expected router `negotiated`, `maze` or `track`, found `{s}`")),
     }
 }
 
@@ -48,7 +49,10 @@ fn parse_costs<'a>(base: Costs, words: impl Iterator<Item = &'a str>) -> Result<
             "bend" => c.bend = n,
             "via" => c.via = n,
             "met1" => c.met1_penalty = n,
-            _ => return Err(format!("expected a cost `length`, `bend`, `via` or `met1`, found `{k}`")),
+            "share" => c.share = n,
+            "growth" if n > 100 => c.growth = n,
+            "growth" => return Err(format!("expected `growth` above 100 (percent per round), found `{v}`")),
+            _ => return Err(format!("expected a cost `length`, `bend`, `via`, `met1`, `share` or `growth`, found `{k}`")),
         }
     }
     Ok(c)
@@ -94,7 +98,14 @@ pub fn parse(text: &str, file: &Path) -> Result<RouteScript, SourceError> {
         let words: Vec<&str> = content.split_whitespace().collect();
         match words[0] {
             "router" => s.default_router = Some(parse_router(words.get(1).copied().unwrap_or("")).map_err(err)?),
-            "order" => s.order.extend(words[1..].iter().map(|w| w.to_string())),
+            "order" => {
+                for name in &words[1..] {
+                    if s.order.iter().any(|n| n == name) {
+                        return Err(err(format!("net `{name}` is ordered twice")));
+                    }
+                    s.order.push(name.to_string());
+                }
+            }
             "cost" => s.costs = Some(parse_costs(Costs::default(), words[1..].iter().copied()).map_err(err)?),
             "net" => {
                 let name = words.get(1).ok_or_else(|| err("expected a net name after `net`".into()))?.to_string();
@@ -103,6 +114,9 @@ pub fn parse(text: &str, file: &Path) -> Result<RouteScript, SourceError> {
                 for kv in &words[2..] {
                     match kv.split_once('=') {
                         Some(("router", v)) => router = Some(parse_router(v).map_err(err)?),
+                        Some((k @ ("share" | "growth"), _)) => {
+                            return Err(err(format!("`{k}` prices a negotiation among all nets: set it on the `cost` line")))
+                        }
                         _ => cost_words.push(*kv),
                     }
                 }
@@ -233,7 +247,7 @@ impl RouteScript {
                 NetSpec {
                     name: n.clone(),
                     terminals: base.terminals[n].iter().map(|t| Node { layer: RLayer::Li1, ix: t.ix, iy: t.iy }).collect(),
-                    router: router.or(self.default_router).unwrap_or(RouterKind::Maze),
+                    router: router.or(self.default_router).unwrap_or(RouterKind::Negotiated),
                     costs,
                 }
             })
@@ -247,6 +261,10 @@ impl RouteScript {
             max_ripups: 8,
         };
         let solution = route::route_all(&problem).map_err(|e| anyhow::anyhow!("{}: {e}", base.name))?;
+        // Every router's result passes the independent checker before it is drawn.
+        if let Some(v) = route::check::check(&problem, &solution).first() {
+            anyhow::bail!("{}: the routers drew an illegal result ({v}); please report this as a router bug", base.name);
+        }
         let mut routed = base.clone();
         for s in &solution.shapes {
             let layer = match s.layer {
@@ -283,12 +301,34 @@ mod tests {
     }
 
     #[test]
+    fn negotiation_knobs_are_global() {
+        let s = parse("router negotiated\ncost share=400 growth=200\n", Path::new("x.route")).unwrap();
+        assert_eq!(s.default_router, Some(RouterKind::Negotiated));
+        let c = s.costs.unwrap();
+        assert_eq!((c.share, c.growth, c.via), (400, 200, Costs::default().via));
+        let e = parse("cost via=5\nnet A share=10\n", Path::new("x.route")).unwrap_err();
+        assert_eq!(e.line, 2);
+        assert!(e.message.contains("set it on the `cost` line"), "{e}");
+        let e = parse("cost growth=100\n", Path::new("x.route")).unwrap_err();
+        assert!(e.message.contains("above 100"), "{e}");
+    }
+
+    #[test]
+    fn a_net_ordered_twice_is_refused_at_its_line() {
+        let e = parse("router maze\norder A Y\n\norder B A Y\n", Path::new("cells/x/x.route")).unwrap_err();
+        assert_eq!(e.line, 4);
+        assert!(e.to_string().contains("cells/x/x.route:4: net `A` is ordered twice"), "{e}");
+        let e = parse("order A A Y\n", Path::new("x.route")).unwrap_err();
+        assert!(e.to_string().contains("x.route:1: net `A` is ordered twice"), "{e}");
+    }
+
+    #[test]
     fn bad_lines_name_the_line() {
         let e = parse("router maze\nblock li1 0.5 1.0 0.8\n", Path::new("x.route")).unwrap_err();
         assert_eq!(e.line, 2);
         assert!(e.to_string().contains("x.route:2: expected four coordinates"), "{e}");
         let e = parse("router lee\n", Path::new("x.route")).unwrap_err();
-        assert!(e.message.contains("`maze` or `track`"));
+        assert!(e.message.contains("`negotiated`, `maze` or `track`"));
         let e = parse("block li1 0.5 1.0 0.8 1.003\n", Path::new("x.route")).unwrap_err();
         assert!(e.message.contains("5 nm grid"));
     }

@@ -4,7 +4,7 @@ use std::collections::BTreeSet;
 use std::fmt;
 
 use super::geom::Entry;
-use super::{Node, RLayer, Rect, ShapeLayer};
+use super::{um, Grid, Node, RLayer, Rect, ShapeLayer};
 
 /// What stopped a net.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -19,6 +19,8 @@ pub enum FailReason {
     NoTrack,
     /// A wire piece on this layer stays below the minimum area and cannot grow.
     MinArea(RLayer),
+    /// Negotiation ended with the net still sharing space with the nets in `wires`.
+    Shared,
 }
 
 /// The shapes in the way: wires and pins of other nets, and blockages.
@@ -78,13 +80,25 @@ pub struct RouteError {
     /// Sorted by net index, one per failed net.
     pub failures: Vec<NetFailure>,
     net_names: Vec<String>,
+    /// To name terminals by position in um rather than by grid index.
+    grid: Grid,
 }
 
 impl RouteError {
-    pub(crate) fn new(failures: Vec<NetFailure>, net_names: Vec<String>) -> RouteError {
+    pub(crate) fn new(failures: Vec<NetFailure>, net_names: Vec<String>, grid: Grid) -> RouteError {
         RouteError {
             failures,
             net_names,
+            grid,
+        }
+    }
+
+    /// A terminal by layer and position in um, e.g. `li1 (0.28 0.42)`.
+    fn at(&self, n: Node) -> String {
+        let layer = n.layer.shape_layer();
+        match (self.grid.xs.get(n.ix), self.grid.ys.get(n.iy)) {
+            (Some(&x), Some(&y)) => format!("{layer} ({} {})", um(x), um(y)),
+            _ => format!("{layer} grid node {},{} (the grid has {}x{})", n.ix, n.iy, self.grid.nx(), self.grid.ny()),
         }
     }
 
@@ -108,12 +122,17 @@ impl fmt::Display for RouteError {
             }
             write!(f, "net {}: ", self.net_names[fail.net])?;
             match fail.reason {
-                FailReason::TerminalOffGrid(t) => write!(f, "terminal {t} is off the grid")?,
-                FailReason::TerminalBlocked(t) => {
-                    write!(f, "terminal {t} is too close to other shapes")?
+                FailReason::TerminalOffGrid(t) => {
+                    write!(f, "terminal {} is off the grid", self.at(t))?
                 }
-                FailReason::Separated(a, b) => write!(f, "terminals {a} and {b} separated")?,
+                FailReason::TerminalBlocked(t) => {
+                    write!(f, "terminal {} is too close to other shapes", self.at(t))?
+                }
+                FailReason::Separated(a, b) => {
+                    write!(f, "terminals {} and {} separated", self.at(a), self.at(b))?
+                }
                 FailReason::NoTrack => write!(f, "no free track")?,
+                FailReason::Shared => write!(f, "still shares space after negotiating")?,
                 FailReason::MinArea(l) => write!(
                     f,
                     "{} piece below minimum area cannot be extended",

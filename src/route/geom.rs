@@ -302,14 +302,24 @@ impl SpacingIndex {
         }
     }
 
-    pub fn is_clear(&self, layer: ShapeLayer, rect: &Rect, net: usize) -> bool {
+    /// Whether `net` may draw `rect` on `layer`, counting only the entries `counts` accepts.
+    pub fn is_clear(
+        &self,
+        layer: ShapeLayer,
+        rect: &Rect,
+        net: usize,
+        counts: impl Fn(&Entry) -> bool,
+    ) -> bool {
         let reach = rect.expand(self.spaces[layer_slot(layer)]);
         let (c0, c1, r0, r1) = self.bucket_span(&reach);
         (r0..=r1).all(|row| {
             (c0..=c1).all(|col| {
                 self.buckets[row * self.cols + col]
                     .iter()
-                    .all(|&id| !self.conflicts(&self.entries[id as usize], layer, rect, net))
+                    .all(|&id| {
+                        let e = &self.entries[id as usize];
+                        !(counts(e) && self.conflicts(e, layer, rect, net))
+                    })
             })
         })
     }
@@ -353,10 +363,10 @@ mod tests {
                 fixed: true,
             });
         }
-        assert!(!index.is_clear(ShapeLayer::Li1, &Rect::new(-3900, -3900, -3800, -3800), 0));
-        assert!(!index.is_clear(ShapeLayer::Li1, &Rect::new(12000, 1200, 12170, 1370), 0));
-        assert!(index.is_clear(ShapeLayer::Li1, &Rect::new(12000, 1200, 12170, 1370), 1));
-        assert!(index.is_clear(ShapeLayer::Met1, &Rect::new(12000, 1200, 12170, 1370), 0));
-        assert!(index.is_clear(ShapeLayer::Li1, &Rect::new(12000, 1340, 12170, 1510), 0));
+        assert!(!index.is_clear(ShapeLayer::Li1, &Rect::new(-3900, -3900, -3800, -3800), 0, |_| true));
+        assert!(!index.is_clear(ShapeLayer::Li1, &Rect::new(12000, 1200, 12170, 1370), 0, |_| true));
+        assert!(index.is_clear(ShapeLayer::Li1, &Rect::new(12000, 1200, 12170, 1370), 1, |_| true));
+        assert!(index.is_clear(ShapeLayer::Met1, &Rect::new(12000, 1200, 12170, 1370), 0, |_| true));
+        assert!(index.is_clear(ShapeLayer::Li1, &Rect::new(12000, 1340, 12170, 1510), 0, |_| true));
     }
 }

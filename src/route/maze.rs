@@ -144,13 +144,10 @@ struct Region {
     blockers: Blockers,
 }
 
-/// Legality answers cached per net: unknown, blocked or clear.
-#[derive(Clone, Copy, PartialEq, Eq)]
-enum Known {
-    Unknown,
-    Blocked,
-    Clear,
-}
+/// Cached answers per net: not asked yet, or blocked; anything else is the extra cost of
+/// using the element (0 outside a negotiation).
+const UNKNOWN: u64 = u64::MAX;
+const BLOCKED: u64 = u64::MAX - 1;
 
 struct Search<'s> {
     state: &'s RouteState,
@@ -158,9 +155,9 @@ struct Search<'s> {
     costs: Costs,
     nx: usize,
     nodes: usize,
-    /// Per layer and axis: may the segment from a node to its +x (+y) neighbour be drawn.
-    steps: [Vec<Known>; 4],
-    vias: Vec<Known>,
+    /// Per layer and axis: the segment from a node to its +x (+y) neighbour.
+    steps: [Vec<u64>; 4],
+    vias: Vec<u64>,
 }
 
 impl<'s> Search<'s> {
@@ -172,39 +169,67 @@ impl<'s> Search<'s> {
             costs,
             nx: state.grid().nx(),
             nodes,
-            steps: std::array::from_fn(|_| vec![Known::Unknown; nodes]),
-            vias: vec![Known::Unknown; nodes],
+            steps: std::array::from_fn(|_| vec![UNKNOWN; nodes]),
+            vias: vec![UNKNOWN; nodes],
         }
     }
 
     fn forbid_via(&mut self, at: At) {
-        self.vias[at.1 * self.nx + at.0] = Known::Blocked;
+        self.vias[at.1 * self.nx + at.0] = BLOCKED;
+    }
+
+    /// What a negotiation adds for an element shared with `sharing` other nets and
+    /// covering the history slots `slots`.
+    fn congestion_cost(&self, sharing: usize, slots: &[usize]) -> u64 {
+        self.state.congestion().map_or(0, |c| {
+            c.present.saturating_mul(sharing as u64)
+                + slots.iter().map(|&s| c.history[s]).sum::<u64>()
+        })
+    }
+
+    /// Extra cost of the segment from `a` to its neighbour `b`, or [`BLOCKED`].
+    fn step_cost(&mut self, layer: RLayer, a: At, b: At) -> u64 {
+        let low = a.min(b);
+        let axis = usize::from(a.0 == b.0);
+        let slot = layer as usize * 2 + axis;
+        let i = low.1 * self.nx + low.0;
+        if self.steps[slot][i] == UNKNOWN {
+            self.steps[slot][i] = if !self.state.run_clear(layer, a, b, self.net) {
+                BLOCKED
+            } else if self.state.congestion().is_some() {
+                let rect = self.state.grid().run_rect(self.state.rules(), layer, a, b);
+                let sharing = self.state.sharing(layer.shape_layer(), &rect, self.net);
+                let node = |at: At| layer as usize * self.nodes + at.1 * self.nx + at.0;
+                self.congestion_cost(sharing, &[node(a), node(b)])
+            } else {
+                0
+            };
+        }
+        self.steps[slot][i]
     }
 
     fn step_clear(&mut self, layer: RLayer, a: At, b: At) -> bool {
-        let low = a.min(b);
-        let axis = usize::from(a.0 == b.0);
-        let slot = &mut self.steps[layer as usize * 2 + axis][low.1 * self.nx + low.0];
-        if *slot == Known::Unknown {
-            *slot = if self.state.run_clear(layer, a, b, self.net) {
-                Known::Clear
+        self.step_cost(layer, a, b) != BLOCKED
+    }
+
+    /// Extra cost of a via at `at`, or [`BLOCKED`].
+    fn via_cost(&mut self, at: At) -> u64 {
+        let i = at.1 * self.nx + at.0;
+        if self.vias[i] == UNKNOWN {
+            self.vias[i] = if !self.state.via_pads(at, self.net).any() {
+                BLOCKED
+            } else if self.state.congestion().is_some() {
+                let sharing = self.state.via_sharing(at, self.net);
+                self.congestion_cost(sharing, &[i, self.nodes + i])
             } else {
-                Known::Blocked
+                0
             };
         }
-        *slot == Known::Clear
+        self.vias[i]
     }
 
     fn via_clear(&mut self, at: At) -> bool {
-        let slot = &mut self.vias[at.1 * self.nx + at.0];
-        if *slot == Known::Unknown {
-            *slot = if self.state.via_pads(at, self.net).any() {
-                Known::Clear
-            } else {
-                Known::Blocked
-            };
-        }
-        *slot == Known::Clear
+        self.via_cost(at) != BLOCKED
     }
 
     fn state_id(&self, n: Node, dir: usize) -> usize {
@@ -280,13 +305,14 @@ impl<'s> Search<'s> {
                     0
                 };
             for (next, step_dir) in self.neighbours(at) {
-                if self.step_clear(node.layer, at, next) {
+                let extra = self.step_cost(node.layer, at, next);
+                if extra != BLOCKED {
                     let bend = if dir != 0 && dir != step_dir {
                         u64::from(self.costs.bend)
                     } else {
                         0
                     };
-                    let step = layer_per_nm * grid.distance(at, next) as u64 + bend;
+                    let step = layer_per_nm * grid.distance(at, next) as u64 + bend + extra;
                     moves.push((
                         Node {
                             layer: node.layer,
@@ -298,14 +324,15 @@ impl<'s> Search<'s> {
                     ));
                 }
             }
-            if self.via_clear(at) {
+            let extra = self.via_cost(at);
+            if extra != BLOCKED {
                 moves.push((
                     Node {
                         layer: node.layer.other(),
                         ..node
                     },
                     dir,
-                    u64::from(self.costs.via),
+                    u64::from(self.costs.via) + extra,
                 ));
             }
             for (next, next_dir, step) in moves {

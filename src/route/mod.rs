@@ -1,5 +1,6 @@
-//! In-cell routers: a Lee maze router and a channel-style track router behind one
-//! interface, working on a non-uniform geometric grid in integer nanometres.
+//! In-cell routers: a Lee maze router, a channel-style track router and a
+//! negotiated-congestion (PathFinder) router behind one interface, working on a
+//! non-uniform geometric grid in integer nanometres.
 //!
 //! Every wire is drawn from width-wide squares on grid nodes, width-wide segments between
 //! grid-adjacent nodes, and li1-met1 vias (mcon plus its met1 pad). A node or segment is
@@ -7,15 +8,16 @@
 //! blockages, so the output is legal by construction; [`check`] verifies that
 //! independently.
 //!
-//! [`route_all`] routes the nets of a [`Problem`] in order, dispatching each to its
-//! [`RouterKind`], rips up blocking nets and retries, and returns either a full
-//! [`Solution`] or a [`RouteError`] naming every net that failed.
+//! [`route_all`] routes the maze and track nets of a [`Problem`] in order, ripping up
+//! blocking nets and retrying, then lets the negotiated nets negotiate around them, and
+//! returns either a full [`Solution`] or a [`RouteError`] naming every net that failed.
 
 mod area;
 pub mod check;
 mod error;
 mod geom;
 mod maze;
+mod negotiate;
 mod state;
 mod track;
 
@@ -29,6 +31,7 @@ use std::fmt;
 
 pub use error::{Blockers, FailReason, NetFailure, RouteError};
 pub use maze::MazeRouter;
+pub use negotiate::NegotiatedRouter;
 pub use state::RouteState;
 pub use track::TrackRouter;
 
@@ -86,6 +89,7 @@ pub struct Node {
 pub enum RouterKind {
     Maze,
     Track,
+    Negotiated,
 }
 
 /// A net to route: its terminals are nodes whose fixed shapes already belong to the net.
@@ -99,13 +103,18 @@ pub struct NetSpec {
 }
 
 /// Path costs. `length` and `met1_penalty` are per nm (the penalty is added on met1),
-/// `bend` per change of direction, `via` per li1-met1 via.
+/// `bend` per change of direction, `via` per li1-met1 via. The negotiated router also
+/// charges `share` per other net sharing an element in its first round (and adds it to
+/// the element's history each round it stays shared), the sharing cost growing by
+/// `growth` percent a round; these two are read from [`Problem::costs`] only.
 #[derive(Clone, Copy, PartialEq, Eq, Debug)]
 pub struct Costs {
     pub length: u32,
     pub bend: u32,
     pub via: u32,
     pub met1_penalty: u32,
+    pub share: u32,
+    pub growth: u32,
 }
 
 impl Default for Costs {
@@ -116,6 +125,8 @@ impl Default for Costs {
             bend: 100,
             via: 1000,
             met1_penalty: 1,
+            share: 1000,
+            growth: 150,
         }
     }
 }
@@ -210,6 +221,7 @@ fn router_for(kind: RouterKind) -> &'static dyn Router {
     match kind {
         RouterKind::Maze => &MazeRouter,
         RouterKind::Track => &TrackRouter,
+        RouterKind::Negotiated => &NegotiatedRouter,
     }
 }
 
@@ -217,7 +229,9 @@ fn router_for(kind: RouterKind) -> &'static dyn Router {
 /// wires of others. Returns the whole solution or an error naming every failed net.
 pub fn route_all(problem: &Problem) -> Result<Solution, RouteError> {
     let mut state = RouteState::new(problem);
-    let mut queue: VecDeque<usize> = (0..problem.nets.len()).collect();
+    let (negotiated, sequential): (Vec<usize>, Vec<usize>) = (0..problem.nets.len())
+        .partition(|&n| problem.nets[n].router == RouterKind::Negotiated);
+    let mut queue: VecDeque<usize> = sequential.into_iter().collect();
     let mut failures = Vec::new();
     let mut ripups = 0;
     while let Some(net) = queue.pop_front() {
@@ -246,12 +260,15 @@ pub fn route_all(problem: &Problem) -> Result<Solution, RouteError> {
             failures.push(failure);
         }
     }
+    if failures.is_empty() && !negotiated.is_empty() {
+        failures = negotiate::negotiate(problem, &mut state, &negotiated);
+    }
     if failures.is_empty() {
         Ok(state.into_solution(problem))
     } else {
         failures.sort_by_key(|f| f.net);
         let names = problem.nets.iter().map(|n| n.name.clone()).collect();
-        Err(RouteError::new(failures, names))
+        Err(RouteError::new(failures, names, problem.grid.clone()))
     }
 }
 
@@ -265,9 +282,27 @@ impl fmt::Display for Node {
     }
 }
 
+/// A length in nm written in um as the scripts write it: at least two decimals, more
+/// only where the value needs them (1000 -> "1.00", 285 -> "0.285").
+pub fn um(nm: i64) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    match text.strip_suffix('0') {
+        Some(shorter) => shorter.to_string(),
+        None => text,
+    }
+}
+
+/// In um, like the router script's rectangles: `(x0 y0)-(x1 y1) um`.
 impl fmt::Display for Rect {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        write!(f, "({},{})-({},{})", self.x0, self.y0, self.x1, self.y1)
+        write!(
+            f,
+            "({} {})-({} {}) um",
+            um(self.x0),
+            um(self.y0),
+            um(self.x1),
+            um(self.y1)
+        )
     }
 }
 

@@ -1,10 +1,13 @@
 //! The routing state shared by all routers: the wires committed so far for each net, and
-//! the spacing index over them and the problem's fixed shapes.
+//! the spacing index over them and the problem's fixed shapes. While nets negotiate
+//! (see [`super::negotiate`]) it also holds their sharing costs, and the wires of
+//! negotiating nets stop blocking each other: they only cost.
 
 use super::area::meet_min_area;
 use super::error::{Blockers, NetFailure};
 use super::geom::{At, Entry, SpacingIndex};
 use super::{Grid, NetReport, Problem, RLayer, Rect, Shape, ShapeLayer, Solution, WireRules};
+use std::collections::BTreeSet;
 
 /// A straight wire on one layer between two nodes of one row or column (or one node).
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -63,6 +66,24 @@ impl PadChoice {
     }
 }
 
+/// PathFinder bookkeeping while negotiating nets may share space.
+pub(crate) struct Congestion {
+    /// Nets whose wires may overlap each other's space (at a cost) this negotiation.
+    pub soft: Vec<bool>,
+    /// Cost per other net sharing an element, this round.
+    pub present: u64,
+    /// Cost learned per (layer, node) from every round it was shared; li1 first.
+    pub history: Vec<u64>,
+}
+
+/// Where nets still share space after a round: which nets each one overlaps, and the
+/// shapes involved (both sides of every conflict).
+#[derive(Default)]
+pub(crate) struct Sharing {
+    pub with: Vec<BTreeSet<usize>>,
+    pub shapes: Vec<Shape>,
+}
+
 struct Routed {
     shapes: Vec<Shape>,
     length: i64,
@@ -76,6 +97,7 @@ pub struct RouteState {
     fixed: Vec<Shape>,
     index: SpacingIndex,
     routes: Vec<Option<Routed>>,
+    congestion: Option<Congestion>,
 }
 
 impl RouteState {
@@ -86,6 +108,7 @@ impl RouteState {
             fixed: problem.fixed.clone(),
             index: SpacingIndex::new(&problem.grid, &problem.rules),
             routes: (0..problem.nets.len()).map(|_| None).collect(),
+            congestion: None,
         };
         state.rebuild_index();
         state
@@ -128,7 +151,99 @@ impl RouteState {
     /// Whether `net` may draw the run from `a` to `b` on `layer` (a node when `a == b`).
     pub(crate) fn run_clear(&self, layer: RLayer, a: At, b: At, net: usize) -> bool {
         let rect = self.grid.run_rect(&self.rules, layer, a, b);
-        self.index.is_clear(layer.shape_layer(), &rect, net)
+        self.clear_rect(layer.shape_layer(), &rect, net)
+    }
+
+    /// Whether `e` stops other nets outright; while negotiating, the wires of negotiating
+    /// nets do not (they are priced by [`RouteState::sharing`] instead).
+    fn blocks(&self, e: &Entry) -> bool {
+        match (&self.congestion, e.shape.net) {
+            (Some(c), Some(owner)) => e.fixed || !c.soft[owner],
+            _ => true,
+        }
+    }
+
+    fn clear_rect(&self, layer: ShapeLayer, rect: &Rect, net: usize) -> bool {
+        self.index.is_clear(layer, rect, net, |e| self.blocks(e))
+    }
+
+    /// Starts a negotiation among the nets marked in `soft`, at `present` per shared
+    /// element.
+    pub(crate) fn start_negotiation(&mut self, soft: Vec<bool>, present: u64) {
+        let nodes = self.grid.nx() * self.grid.ny();
+        self.congestion = Some(Congestion {
+            soft,
+            present,
+            history: vec![0; 2 * nodes],
+        });
+    }
+
+    /// Ends the negotiation: every wire blocks every other net again.
+    pub(crate) fn end_negotiation(&mut self) {
+        self.congestion = None;
+    }
+
+    pub(crate) fn congestion(&self) -> Option<&Congestion> {
+        self.congestion.as_ref()
+    }
+
+    pub(crate) fn congestion_mut(&mut self) -> Option<&mut Congestion> {
+        self.congestion.as_mut()
+    }
+
+    /// How many other negotiating nets' wires `rect` on `layer` would be too close to.
+    pub(crate) fn sharing(&self, layer: ShapeLayer, rect: &Rect, net: usize) -> usize {
+        let mut others = BTreeSet::new();
+        self.index.for_each_conflict(layer, rect, net, |_, e| {
+            if !self.blocks(e) {
+                others.extend(e.shape.net);
+            }
+        });
+        others.len()
+    }
+
+    /// Every conflict between the wires of different negotiating nets.
+    pub(crate) fn shared(&self) -> Sharing {
+        let mut found = Sharing {
+            with: vec![BTreeSet::new(); self.routes.len()],
+            shapes: Vec::new(),
+        };
+        for (net, routed) in self.routes.iter().enumerate() {
+            let Some(routed) = routed else { continue };
+            for s in &routed.shapes {
+                let mut hit = false;
+                self.index.for_each_conflict(s.layer, &s.rect, net, |_, e| {
+                    if let Some(other) = e.shape.net.filter(|&o| o != net && !self.blocks(e)) {
+                        found.with[net].insert(other);
+                        hit = true;
+                    }
+                });
+                if hit {
+                    found.shapes.push(*s);
+                }
+            }
+        }
+        found
+    }
+
+    /// The (layer, node) history slots a shape covers: nodes whose centre lies in it, on
+    /// its layer (both layers for a cut).
+    pub(crate) fn history_slots(&self, s: &Shape) -> Vec<usize> {
+        let nodes = self.grid.nx() * self.grid.ny();
+        let layers: &[usize] = match s.layer {
+            ShapeLayer::Li1 => &[0],
+            ShapeLayer::Met1 => &[1],
+            ShapeLayer::Mcon => &[0, 1],
+        };
+        let mut slots = Vec::new();
+        for (iy, &y) in self.grid.ys.iter().enumerate() {
+            for (ix, &x) in self.grid.xs.iter().enumerate() {
+                if s.rect.x0 <= x && x <= s.rect.x1 && s.rect.y0 <= y && y <= s.rect.y1 {
+                    slots.extend(layers.iter().map(|l| l * nodes + iy * self.grid.nx() + ix));
+                }
+            }
+        }
+        slots
     }
 
     /// The pad orientations with which `net` may put a via at `at`.
@@ -148,8 +263,32 @@ impl RouteState {
         }
     }
 
+    /// How many other negotiating nets' wires a via of `net` at `at` would be too close
+    /// to, with the better of its legal pads (call only where [`RouteState::via_pads`]
+    /// allows one).
+    pub(crate) fn via_sharing(&self, at: At, net: usize) -> usize {
+        let choice = self.via_pads(at, net);
+        let shapes = |along_x| self.grid.via_shapes(&self.rules, at, along_x, net);
+        [(true, choice.along_x), (false, choice.along_y)]
+            .into_iter()
+            .filter(|&(_, legal)| legal)
+            .map(|(along_x, _)| {
+                let mut others = BTreeSet::new();
+                for s in shapes(along_x) {
+                    self.index.for_each_conflict(s.layer, &s.rect, net, |_, e| {
+                        if !self.blocks(e) {
+                            others.extend(e.shape.net);
+                        }
+                    });
+                }
+                others.len()
+            })
+            .min()
+            .unwrap_or(0)
+    }
+
     fn clear(&self, s: &Shape, net: usize) -> bool {
-        self.index.is_clear(s.layer, &s.rect, net)
+        self.clear_rect(s.layer, &s.rect, net)
     }
 
     /// Adds whatever keeps `net` from drawing `rect` on `layer` to `blockers`.
