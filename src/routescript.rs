@@ -19,6 +19,15 @@ use crate::tech::Layer;
 use std::collections::BTreeMap;
 use std::path::Path;
 
+/// A reserved via landing: the pin, and the first of its terminals to try it on.
+type Landing = (String, usize);
+
+/// A grid node where a via landing could be kept, and its met1 pad.
+type Spot = ((usize, usize), Rect);
+
+/// Routing passes `RouteScript::route` may spend on moving pin landings around.
+const MAX_PASSES: usize = 16;
+
 /// A parsed router script.
 #[derive(Debug, Clone, Default)]
 pub struct RouteScript {
@@ -155,8 +164,9 @@ fn shape_layer(l: Layer) -> Option<ShapeLayer> {
 impl RouteScript {
     /// Wire `layout` with the routers as this script directs, fill same-net notches, and
     /// make sure a block router can land a via on every signal pin. Pins left unreachable
-    /// by a first pass get a reserved landing and the cell is routed again. On failure the
-    /// layout is left as it was.
+    /// by a pass get a reserved landing on one of their terminals and the cell is routed
+    /// again; a pass that fails with landings reserved tries the next terminal of each.
+    /// On failure the layout is left as it was, with the first pass's error.
     pub fn route(&self, layout: &mut Layout) -> anyhow::Result<Vec<route::NetReport>> {
         let mut base = layout.clone();
         for (layer, net, rect) in &self.fixed {
@@ -167,15 +177,18 @@ impl RouteScript {
         }
         // Reservations close routing channels, so grow them only as far as needed:
         // none, then the pins found unreachable (growing), then every signal pin.
-        let mut every_pin: Vec<String> = base.signal_pins().into_iter().map(String::from).collect();
+        let spots: BTreeMap<String, Vec<Spot>> = base.signal_pins().into_iter().map(|p| (p.to_string(), landing_spots(&base, p))).collect();
+        let mut every_pin: Vec<Landing> = base.signal_pins().into_iter().map(|p| (p.to_string(), 0)).collect();
         every_pin.sort();
-        let mut attempts: Vec<Vec<String>> = vec![Vec::new()];
+        let mut attempts: Vec<Vec<Landing>> = vec![Vec::new()];
         let mut first_failure = None;
         let mut next = 0;
-        while next < attempts.len() {
+        while next < attempts.len() && next < MAX_PASSES {
             let reserve = attempts[next].clone();
             next += 1;
-            match self.route_once(&base, &reserve) {
+            let mut followers = Vec::new();
+            let res = self.route_once(&base, &reserve, &spots);
+            match res {
                 Ok((routed, reports)) => {
                     let unreachable = unreachable_pins(&routed);
                     if unreachable.is_empty() {
@@ -189,15 +202,27 @@ impl RouteScript {
                             unreachable.join(", ")
                         )
                     });
-                    let mut grown: Vec<String> = reserve.iter().chain(&unreachable).cloned().collect();
+                    let mut grown = reserve.clone();
+                    grown.extend(unreachable.into_iter().filter(|u| !reserve.iter().any(|(p, _)| p == u)).map(|u| (u, 0)));
                     grown.sort();
-                    grown.dedup();
-                    if !attempts.contains(&grown) {
-                        attempts.push(grown);
-                    }
+                    followers.push(grown);
                 }
                 Err(e) => {
                     first_failure.get_or_insert(e);
+                    // The same pins, each landing moved to its next terminal in turn.
+                    for i in 0..reserve.len() {
+                        let (pin, k) = &reserve[i];
+                        if k + 1 < spots[pin].len() {
+                            let mut moved = reserve.clone();
+                            moved[i].1 = k + 1;
+                            followers.push(moved);
+                        }
+                    }
+                }
+            }
+            for f in followers {
+                if !attempts.contains(&f) {
+                    attempts.push(f);
                 }
             }
             if next == attempts.len() && !attempts.contains(&every_pin) {
@@ -208,7 +233,7 @@ impl RouteScript {
     }
 
     /// One routing pass over `base`, keeping a via landing free on each pin in `reserve`.
-    fn route_once(&self, base: &Layout, reserve: &[String]) -> anyhow::Result<(Layout, Vec<route::NetReport>)> {
+    fn route_once(&self, base: &Layout, reserve: &[Landing], spots: &BTreeMap<String, Vec<Spot>>) -> anyhow::Result<(Layout, Vec<route::NetReport>)> {
         // Without a default router only the nets the script names are wired: a student
         // skeleton routes nothing until the student says what to route.
         let mut names: Vec<String> = self.order.clone();
@@ -230,11 +255,12 @@ impl RouteScript {
                 Some(route::Shape { layer, rect: s.rect, net })
             })
             .collect();
-        for pin in reserve {
+        let mut extra_terminals: BTreeMap<&str, Node> = BTreeMap::new();
+        for (pin, k) in reserve {
             let Some(&net) = index.get(pin.as_str()) else { continue };
-            let landing = base.terminals[pin].iter().find_map(|t| base.legal_access_pad(pin, base.xs[t.ix], base.ys[t.iy]));
-            if let Some(rect) = landing {
+            if let Some(&(at, rect)) = spots[pin].get(*k) {
                 fixed.push(route::Shape { layer: ShapeLayer::Met1, rect, net: Some(net) });
+                extra_terminals.insert(pin.as_str(), Node { layer: RLayer::Li1, ix: at.0, iy: at.1 });
             }
         }
         for (layer, rect) in &self.blockages {
@@ -246,7 +272,11 @@ impl RouteScript {
                 let (router, costs) = self.per_net.get(n).cloned().unwrap_or((None, None));
                 NetSpec {
                     name: n.clone(),
-                    terminals: base.terminals[n].iter().map(|t| Node { layer: RLayer::Li1, ix: t.ix, iy: t.iy }).collect(),
+                    terminals: base.terminals[n]
+                        .iter()
+                        .map(|t| Node { layer: RLayer::Li1, ix: t.ix, iy: t.iy })
+                        .chain(extra_terminals.get(n.as_str()).copied())
+                        .collect(),
                     router: router.or(self.default_router).unwrap_or(RouterKind::Negotiated),
                     costs,
                 }
@@ -277,6 +307,35 @@ impl RouteScript {
         routed.fill_notches();
         Ok((routed, solution.per_net))
     }
+}
+
+/// Grid nodes where `pin` could keep a via landing, with the met1 pad: its terminals
+/// first, then free nodes (li1 clear of other nets, pad clear of other met1) nearest to
+/// them.
+fn landing_spots(base: &Layout, pin: &str) -> Vec<Spot> {
+    let terminals = &base.terminals[pin];
+    let li_half = crate::tech::RULES.li_width / 2;
+    let li_clear = |x: i64, y: i64| {
+        let square = Rect::new(x - li_half, y - li_half, x + li_half, y + li_half);
+        base.shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Li1 && s.net.as_deref() != Some(pin))
+            .all(|s| s.rect.is_spaced(&square, crate::tech::RULES.li_space))
+    };
+    let mut spots: Vec<(i64, (usize, usize), Rect)> = Vec::new();
+    for iy in 0..base.ys.len() {
+        for ix in 0..base.xs.len() {
+            let (x, y) = (base.xs[ix], base.ys[iy]);
+            let distance = terminals.iter().map(|t| (base.xs[t.ix] - x).abs() + (base.ys[t.iy] - y).abs()).min().unwrap_or(0);
+            if let Some(pad) = base.legal_access_pad(pin, x, y) {
+                if distance == 0 || li_clear(x, y) {
+                    spots.push((distance, (ix, iy), pad));
+                }
+            }
+        }
+    }
+    spots.sort_by_key(|&(d, (ix, iy), _)| (d, iy, ix));
+    spots.into_iter().map(|(_, at, pad)| (at, pad)).collect()
 }
 
 fn unreachable_pins(layout: &Layout) -> Vec<String> {

@@ -515,7 +515,7 @@ mod tests {
         assert!(matches!(err.failures[0].reason, FailReason::Separated(..)));
         let message = err.to_string();
         assert!(
-            message.starts_with("net B: terminals (li1 3,0) and (li1 5,0) separated"),
+            message.starts_with("net B: terminals li1 (1.02 0.00) and li1 (1.70 0.00) separated"),
             "{message}"
         );
         assert!(message.contains("net A wires"), "{message}");
@@ -549,7 +549,7 @@ mod tests {
         assert_eq!(err.failed_nets(), vec!["X"]);
         let message = err.to_string();
         assert!(
-            message.starts_with("net X: terminals (li1 0,5) and (li1 5,3) separated; blocked by"),
+            message.starts_with("net X: terminals li1 (0.00 1.70) and li1 (1.70 1.02) separated; blocked by"),
             "{message}"
         );
         assert!(message.contains("blockage at"), "{message}");

@@ -62,10 +62,11 @@ pub(crate) fn negotiate(problem: &Problem, state: &mut RouteState, nets: &[usize
             break;
         }
         let sharing = state.shared();
-        // Only the nets still sharing go round again, cheapest to converge here.
-        todo = (0..problem.nets.len())
+        let still: Vec<usize> = (0..problem.nets.len())
             .filter(|&n| !sharing.with[n].is_empty())
             .collect();
+        // Only the nets still sharing go round again.
+        todo = still;
         if todo.is_empty() {
             break;
         }
@@ -88,11 +89,101 @@ pub(crate) fn negotiate(problem: &Problem, state: &mut RouteState, nets: &[usize
             .flat_map(|s| state.history_slots(s))
             .collect();
         let congestion = state.congestion_mut().expect("negotiation started above");
+        // History grows with the present cost, so it keeps up with it as a tie-breaker
+        // between places to share and pushes nets that are merely in the way to move.
+        let learned = congestion.present;
         for slot in slots {
-            congestion.history[slot] += share;
+            congestion.history[slot] += learned;
         }
         congestion.present = (congestion.present * growth / 100).clamp(1, MAX_PRESENT);
     }
     state.end_negotiation();
     failures
+}
+
+#[cfg(test)]
+mod tests {
+    use super::super::check::{check, Violation};
+    use super::super::testkit::{blockage, layer_blocked, li, net, problem};
+    use super::super::{
+        route_all, FailReason, Grid, NetSpec, Problem, Rect, RouterKind, Shape, ShapeLayer,
+    };
+
+    /// Net A's straight path seals net B's only way round an li1 post (met1 is off
+    /// limits); A has a detour. No rip-up rounds: the maze router needs them.
+    fn sealed(kind: RouterKind, b_first: bool) -> Problem {
+        let grid = Grid::uniform(9, 5, 340, 340);
+        let post = blockage(
+            ShapeLayer::Li1,
+            Rect::new(1360 - 85, -85, 1360 + 85, 340 + 85),
+        );
+        let met1 = layer_blocked(&grid, ShapeLayer::Met1);
+        let mut nets: Vec<NetSpec> = vec![
+            net("A", kind, &[li(0, 2), li(8, 2)]),
+            net("B", kind, &[li(3, 0), li(5, 0)]),
+        ];
+        if b_first {
+            nets.reverse();
+        }
+        problem(grid, nets, vec![post, met1], 0)
+    }
+
+    #[test]
+    fn negotiates_what_the_maze_router_needs_rip_up_for() {
+        assert!(route_all(&sealed(RouterKind::Maze, false)).is_err());
+        for b_first in [false, true] {
+            let p = sealed(RouterKind::Negotiated, b_first);
+            let sol = route_all(&p).unwrap();
+            assert_eq!(check(&p, &sol), vec![]);
+            let length = |name: &str| sol.per_net.iter().find(|r| r.name == name).unwrap().length;
+            // A detours over row 3 or 4 round B's loop over row 1; both stay on li1.
+            assert_eq!(length("B"), 6 * 340, "B first: {b_first}");
+            assert!(length("A") > 8 * 340, "B first: {b_first}");
+            assert!(sol.per_net.iter().all(|r| r.vias == 0));
+            assert_eq!(route_all(&p), Ok(sol));
+        }
+    }
+
+    #[test]
+    fn checker_rejects_a_shared_resource() {
+        let p = sealed(RouterKind::Negotiated, false);
+        let mut sol = route_all(&p).unwrap();
+        // Damage: B also claims a piece of A's wire (same rectangle, other net).
+        let a_wire = *sol
+            .shapes
+            .iter()
+            .find(|s| s.net == Some(0) && s.layer == ShapeLayer::Li1)
+            .unwrap();
+        sol.shapes.push(Shape {
+            net: Some(1),
+            ..a_wire
+        });
+        let found = check(&p, &sol);
+        assert!(
+            found.iter().any(|v| matches!(v,
+                Violation::Spacing { layer: ShapeLayer::Li1, a, b }
+                    if a.rect == a_wire.rect && b.rect == a_wire.rect && a.net != b.net)),
+            "{found:?}"
+        );
+    }
+
+    #[test]
+    fn nets_that_must_cross_without_met1_still_share_and_say_with_whom() {
+        let grid = Grid::uniform(7, 5, 340, 340);
+        let met1 = layer_blocked(&grid, ShapeLayer::Met1);
+        // A joins the left edge to the right one on li1, so B, bottom to top, must cross it.
+        let nets = vec![
+            net("A", RouterKind::Negotiated, &[li(0, 2), li(6, 2)]),
+            net("B", RouterKind::Negotiated, &[li(3, 0), li(3, 4)]),
+        ];
+        let fixed = vec![met1];
+        let err = route_all(&problem(grid, nets, fixed, 0)).unwrap_err();
+        assert_eq!(err.failed_nets(), vec!["A", "B"]);
+        assert!(err.failures.iter().all(|f| f.reason == FailReason::Shared));
+        let message = err.to_string();
+        assert!(
+            message.contains("net A: still shares space after negotiating; blocked by net B wires"),
+            "{message}"
+        );
+    }
 }

@@ -260,7 +260,7 @@ mod tests {
         let message = err.to_string();
         assert!(
             message.starts_with(
-                "net A: no free track; blocked by li1 blockage at (970,-1000)-(1070,2000)"
+                "net A: no free track; blocked by li1 blockage at (0.97 -1.00)-(1.07 2.00) um"
             ),
             "{message}"
         );
