@@ -1,5 +1,6 @@
-//! Property tests: on random grids with random blockages and 2-4 nets, whatever
-//! `route_all` returns passes the independent checker and is reproducible.
+//! Property tests: on random grids with random blockages and 2-4 nets, each net on a
+//! random router (negotiated, maze or track), whatever `route_all` returns passes the
+//! independent checker (connected, legal) and is reproducible.
 
 use proptest::prelude::*;
 
@@ -15,7 +16,7 @@ struct Spec {
     nx: usize,
     ny: usize,
     blockages: Vec<Spot>,
-    nets: Vec<(Vec<Spot>, bool)>,
+    nets: Vec<(Vec<Spot>, u8)>,
     max_ripups: usize,
 }
 
@@ -25,7 +26,7 @@ fn spec() -> impl Strategy<Value = Spec> {
         5usize..13,
         5usize..13,
         prop::collection::vec(spot(), 0..14),
-        prop::collection::vec((prop::collection::vec(spot(), 2..=3), any::<bool>()), 2..=4),
+        prop::collection::vec((prop::collection::vec(spot(), 2..=3), 0u8..3), 2..=4),
         0usize..3,
     )
         .prop_map(|(nx, ny, blockages, nets, max_ripups)| Spec {
@@ -55,7 +56,7 @@ fn build(spec: &Spec) -> Problem {
     };
     let mut placed: Vec<Shape> = Vec::new();
     let mut nets = Vec::new();
-    for (spots, track) in &spec.nets {
+    for (spots, kind) in &spec.nets {
         let index = nets.len();
         let mut terminals: Vec<Node> = Vec::new();
         for t in spots.iter().map(node) {
@@ -66,10 +67,10 @@ fn build(spec: &Spec) -> Problem {
         }
         if terminals.len() >= 2 {
             placed.extend(terminals.iter().map(|&t| pad(&grid, &rules, t, index)));
-            let router = if *track {
-                RouterKind::Track
-            } else {
-                RouterKind::Maze
+            let router = match kind {
+                0 => RouterKind::Negotiated,
+                1 => RouterKind::Maze,
+                _ => RouterKind::Track,
             };
             nets.push(NetSpec {
                 name: format!("n{index}"),
@@ -102,6 +103,20 @@ fn build(spec: &Spec) -> Problem {
 
 proptest! {
     #![proptest_config(ProptestConfig { cases: 200, ..ProptestConfig::default() })]
+
+    #[test]
+    fn every_negotiated_solution_is_legal_and_reproducible(spec in spec()) {
+        let mut p = build(&spec);
+        for n in &mut p.nets {
+            n.router = RouterKind::Negotiated;
+        }
+        let first = route_all(&p);
+        if let Ok(sol) = &first {
+            let violations = check(&p, sol);
+            prop_assert!(violations.is_empty(), "{}", violations.iter().map(|v| v.to_string()).collect::<Vec<_>>().join("\n"));
+        }
+        prop_assert_eq!(route_all(&p), first);
+    }
 
     #[test]
     fn every_solution_is_legal_and_reproducible(spec in spec()) {

@@ -75,3 +75,17 @@ submission = "../../../labs/tg_1"
 fails = ["template", "extract", "lvs", "sim"]
 passes = ["build", "drc_magic", "drc_klayout"]
 reason = { check = "template", contains = "no `A` label on li1" }
+
+# `order A A Y`: refused when the script is read, naming the file and line.
+[[case]]
+name = "ordered_twice"
+submission = "ordered_twice"
+fails = ["build"]
+reason = { check = "build", contains = "ordered_twice/tg_1.route:3: net `A` is ordered twice" }
+
+# A routing failure reports positions in um (as the script is written), not grid indices.
+[[case]]
+name = "route_error_um"
+submission = "route_error_um"
+fails = ["build"]
+reason = { check = "build", contains = "net A: terminals li1 (0.28 0.34) and li1 (1.24 2.38) separated; blocked by" }
