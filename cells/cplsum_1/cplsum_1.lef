@@ -16,19 +16,19 @@ MACRO gatelabs__cplsum_1
                 RECT 2.115 0.255 2.285 0.585 ;
                 RECT 0.675 2.135 0.845 2.465 ;
                 RECT 1.395 1.195 1.565 1.525 ;
-                RECT 2.115 0.255 2.285 0.595 ;
+                RECT 2.115 0.255 3.005 0.425 ;
+                RECT 2.835 0.255 3.005 0.595 ;
+                RECT 1.395 1.785 2.525 1.955 ;
                 RECT 1.395 1.275 1.565 1.955 ;
                 RECT 0.675 1.785 1.565 1.955 ;
                 RECT 0.675 1.785 0.845 2.465 ;
-                RECT 2.115 0.425 2.285 0.595 ;
-                RECT 1.395 1.275 1.565 1.445 ;
+                RECT 2.835 0.425 3.005 0.595 ;
+                RECT 2.355 1.785 2.525 1.955 ;
             LAYER met1 ;
-                RECT 2.130 0.440 2.270 1.090 ;
-                RECT 1.410 0.950 2.270 1.090 ;
-                RECT 1.410 0.950 1.550 1.430 ;
-                RECT 2.055 0.395 2.345 0.625 ;
-                RECT 1.365 1.215 1.595 1.505 ;
-                RECT 1.410 1.090 1.595 1.215 ;
+                RECT 2.850 0.440 2.990 1.940 ;
+                RECT 2.370 1.800 2.990 1.940 ;
+                RECT 2.775 0.395 3.065 0.625 ;
+                RECT 2.295 1.755 2.585 1.985 ;
         END
     END CIN
     PIN H
@@ -107,31 +107,33 @@ MACRO gatelabs__cplsum_1
             RECT 0.000 2.635 3.220 2.805 ;
             RECT 1.635 0.255 1.805 0.595 ;
             RECT 1.155 2.125 1.325 2.465 ;
+            RECT 2.355 1.105 2.525 1.445 ;
             RECT 1.635 0.425 1.805 0.595 ;
             RECT 0.435 1.275 0.605 1.445 ;
             RECT 1.155 2.125 1.325 2.295 ;
-            RECT 2.355 1.275 2.525 1.445 ;
+            RECT 2.355 1.105 2.525 1.275 ;
             RECT 2.115 2.295 2.285 2.805 ;
             RECT 0.675 -0.085 0.845 0.425 ;
         LAYER met1 ;
-            RECT 1.650 0.440 1.790 0.750 ;
-            RECT 0.450 0.610 1.790 0.750 ;
-            RECT 0.450 0.610 0.590 1.430 ;
+            RECT 1.650 0.440 1.790 0.920 ;
+            RECT 0.450 0.780 1.790 0.920 ;
+            RECT 0.450 0.780 0.590 1.430 ;
             RECT 0.450 1.290 0.590 2.280 ;
             RECT 0.450 2.140 1.310 2.280 ;
-            RECT 1.170 2.140 2.510 2.280 ;
-            RECT 2.370 1.290 2.510 2.280 ;
+            RECT 1.650 0.780 2.510 0.920 ;
+            RECT 2.370 0.780 2.510 1.260 ;
             RECT 1.575 0.395 1.865 0.625 ;
             RECT 0.405 1.215 0.635 1.505 ;
             RECT 1.095 2.095 1.385 2.325 ;
-            RECT 2.295 1.245 2.585 1.475 ;
+            RECT 2.325 1.045 2.555 1.335 ;
+            RECT 2.325 0.920 2.510 1.045 ;
         LAYER mcon ;
-            RECT 2.115 0.425 2.285 0.595 ;
-            RECT 1.395 1.275 1.565 1.445 ;
+            RECT 2.835 0.425 3.005 0.595 ;
+            RECT 2.355 1.785 2.525 1.955 ;
             RECT 1.635 0.425 1.805 0.595 ;
             RECT 0.435 1.275 0.605 1.445 ;
             RECT 1.155 2.125 1.325 2.295 ;
-            RECT 2.355 1.275 2.525 1.445 ;
+            RECT 2.355 1.105 2.525 1.275 ;
     END
 END gatelabs__cplsum_1
 END LIBRARY

@@ -29,19 +29,20 @@ MACRO gatelabs__tgmaj_1
             LAYER li1 ;
                 RECT 1.635 0.255 1.805 0.585 ;
                 RECT 0.675 2.135 0.845 2.465 ;
-                RECT 1.635 0.255 1.805 0.595 ;
-                RECT 0.435 2.125 0.605 2.465 ;
-                RECT 0.435 2.295 0.845 2.465 ;
-                RECT 1.635 0.425 1.805 0.595 ;
-                RECT 0.435 2.125 0.605 2.295 ;
-                RECT 0.605 2.135 0.675 2.465 ;
-                RECT 0.605 2.135 0.675 2.295 ;
+                RECT 1.635 0.255 2.045 0.425 ;
+                RECT 1.875 0.255 2.045 0.595 ;
+                RECT 0.195 2.125 0.365 2.465 ;
+                RECT 0.195 2.295 0.845 2.465 ;
+                RECT 1.875 0.425 2.045 0.595 ;
+                RECT 0.195 2.125 0.365 2.295 ;
+                RECT 1.805 0.255 1.875 0.585 ;
+                RECT 1.805 0.425 1.875 0.585 ;
             LAYER met1 ;
-                RECT 1.650 0.440 1.790 1.090 ;
-                RECT 0.450 0.950 1.790 1.090 ;
-                RECT 0.450 0.950 0.590 2.280 ;
-                RECT 1.575 0.395 1.865 0.625 ;
-                RECT 0.375 2.095 0.665 2.325 ;
+                RECT 1.890 0.440 2.030 1.940 ;
+                RECT 0.210 1.800 2.030 1.940 ;
+                RECT 0.210 1.800 0.350 2.280 ;
+                RECT 1.815 0.395 2.105 0.625 ;
+                RECT 0.135 2.095 0.425 2.325 ;
         END
     END CIN
     PIN COUT
@@ -52,16 +53,16 @@ MACRO gatelabs__tgmaj_1
                 RECT 1.155 0.255 1.325 0.585 ;
                 RECT 1.155 2.135 1.325 2.465 ;
                 RECT 1.155 0.255 1.325 0.595 ;
-                RECT 0.195 0.595 0.365 1.955 ;
-                RECT 0.195 1.785 1.325 1.955 ;
+                RECT 0.435 1.105 0.605 1.955 ;
+                RECT 0.435 1.785 1.325 1.955 ;
                 RECT 1.155 1.785 1.325 2.465 ;
                 RECT 1.155 0.425 1.325 0.595 ;
-                RECT 0.195 0.595 0.365 0.765 ;
+                RECT 0.435 1.105 0.605 1.275 ;
             LAYER met1 ;
-                RECT 1.170 0.440 1.310 0.750 ;
-                RECT 0.210 0.610 1.310 0.750 ;
+                RECT 0.450 0.440 1.310 0.580 ;
+                RECT 0.450 0.440 0.590 1.260 ;
                 RECT 1.095 0.395 1.385 0.625 ;
-                RECT 0.135 0.565 0.425 0.795 ;
+                RECT 0.405 1.045 0.635 1.335 ;
         END
     END COUT
     PIN H
@@ -119,10 +120,10 @@ MACRO gatelabs__tgmaj_1
             RECT 0.000 -0.085 2.300 0.085 ;
             RECT 0.000 2.635 2.300 2.805 ;
         LAYER mcon ;
-            RECT 1.635 0.425 1.805 0.595 ;
-            RECT 0.435 2.125 0.605 2.295 ;
+            RECT 1.875 0.425 2.045 0.595 ;
+            RECT 0.195 2.125 0.365 2.295 ;
             RECT 1.155 0.425 1.325 0.595 ;
-            RECT 0.195 0.595 0.365 0.765 ;
+            RECT 0.435 1.105 0.605 1.275 ;
     END
 END gatelabs__tgmaj_1
 END LIBRARY
