@@ -23,7 +23,7 @@ Start from the skeleton in this folder:
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
-Write the router script: `router maze`, an `order` (the nets that cross the band first),
+Write the router script: `router negotiated` (nets negotiate shared space, so any `order` routes; `maze` and `track` are the order-dependent alternatives), an `order` (the nets that cross the band first),
 and `cost`, `block` or `fixed` lines where the router needs help (`met1=0` lets vias land
 on the diffusion contacts and keeps the li1 channel beside the gate contacts free). Save
 the two files as `mux2i_1.sym` and `mux2i_1.route` in one folder and look at the result

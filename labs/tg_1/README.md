@@ -18,7 +18,7 @@ Start from the skeleton in this folder:
 
 - `skeleton.sym`: both devices placed on their gate columns (nfet w=0.42, pfet w=0.64,
   L=0.15), diffusion nets still placeholders (`n1 n2`, `p1 p2`), only EN and EN_B pins.
-- `skeleton.route`: the maze router at default costs.
+- `skeleton.route`: the negotiated router at default costs.
 
 Name the diffusion nets so the two devices connect A to Y, add `A:in` and `Y:out` to the
 `pins` line, and write the router script (`order`, and `cost`, `block` or `fixed` lines

@@ -22,7 +22,7 @@ Start from the skeleton in this folder:
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
-Write the router script: `router maze`, an `order`, and `cost`, `block` or `fixed` lines
+Write the router script: `router negotiated` (nets negotiate shared space, so any `order` routes; `maze` and `track` are the order-dependent alternatives), an `order`, and `cost`, `block` or `fixed` lines
 where the router needs help. Save the two files as `tgmaj_1.sym` and `tgmaj_1.route` in
 one folder and look at the result with `gatelabs build <folder>`. A `.mag` or `.gds` is
 accepted too (pins on li1, VPWR/VGND on met1, implants across the full cell width).

@@ -23,7 +23,7 @@ Start from the skeleton in this folder:
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
-Write the router script: `router maze`, an `order`, and `cost`, `block` or `fixed` lines
+Write the router script: `router negotiated` (nets negotiate shared space, so any `order` routes; `maze` and `track` are the order-dependent alternatives), an `order`, and `cost`, `block` or `fixed` lines
 where the router needs help. Mind the cross-coupling: each load's gate must reach the
 *opposite* output; a gate left floating still passes DRC but fails LVS and the
 simulation. Save the two files as `xnx2_1.sym` and `xnx2_1.route` in one folder and look
