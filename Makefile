@@ -26,6 +26,8 @@ temps: $(GATELABS)
 
 bench: $(GATELABS)
 	cargo bench --bench routers
+	cargo bench --bench route_knobs
+	cargo bench --bench route_orders
 
 block: cells
 	@bash blocks/allcells/run.sh

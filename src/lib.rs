@@ -4,7 +4,7 @@
 //! - [`tech`]: process layers, design rules and the cell template (the only place for numbers).
 //! - [`symbolic`]: the per-cell stick source format and its parser.
 //! - [`layout`]: turns a parsed symbolic cell plus routed wires into drawn rectangles.
-//! - [`route`]: the in-cell routers (Lee maze, track grid) behind one interface.
+//! - [`route`]: the in-cell routers (negotiated congestion, Lee maze, track grid) behind one interface.
 //! - [`write`]: GDS, Magic .mag and LEF writers.
 //! - [`tool`]: running external tools (magic, netgen, klayout, ngspice) under a time limit.
 //! - [`signoff`]: DRC, extraction, LVS and XOR runners that parse tool output.

@@ -98,7 +98,13 @@ impl RouteError {
         let layer = n.layer.shape_layer();
         match (self.grid.xs.get(n.ix), self.grid.ys.get(n.iy)) {
             (Some(&x), Some(&y)) => format!("{layer} ({} {})", um(x), um(y)),
-            _ => format!("{layer} grid node {},{} (the grid has {}x{})", n.ix, n.iy, self.grid.nx(), self.grid.ny()),
+            _ => format!(
+                "{layer} grid node {},{} (the grid has {}x{})",
+                n.ix,
+                n.iy,
+                self.grid.nx(),
+                self.grid.ny()
+            ),
         }
     }
 

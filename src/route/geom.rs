@@ -314,12 +314,10 @@ impl SpacingIndex {
         let (c0, c1, r0, r1) = self.bucket_span(&reach);
         (r0..=r1).all(|row| {
             (c0..=c1).all(|col| {
-                self.buckets[row * self.cols + col]
-                    .iter()
-                    .all(|&id| {
-                        let e = &self.entries[id as usize];
-                        !(counts(e) && self.conflicts(e, layer, rect, net))
-                    })
+                self.buckets[row * self.cols + col].iter().all(|&id| {
+                    let e = &self.entries[id as usize];
+                    !(counts(e) && self.conflicts(e, layer, rect, net))
+                })
             })
         })
     }
@@ -363,10 +361,11 @@ mod tests {
                 fixed: true,
             });
         }
-        assert!(!index.is_clear(ShapeLayer::Li1, &Rect::new(-3900, -3900, -3800, -3800), 0, |_| true));
-        assert!(!index.is_clear(ShapeLayer::Li1, &Rect::new(12000, 1200, 12170, 1370), 0, |_| true));
-        assert!(index.is_clear(ShapeLayer::Li1, &Rect::new(12000, 1200, 12170, 1370), 1, |_| true));
-        assert!(index.is_clear(ShapeLayer::Met1, &Rect::new(12000, 1200, 12170, 1370), 0, |_| true));
-        assert!(index.is_clear(ShapeLayer::Li1, &Rect::new(12000, 1340, 12170, 1510), 0, |_| true));
+        let clear = |layer, rect, net| index.is_clear(layer, &rect, net, |_| true);
+        assert!(!clear(ShapeLayer::Li1, Rect::new(-3900, -3900, -3800, -3800), 0));
+        assert!(!clear(ShapeLayer::Li1, Rect::new(12000, 1200, 12170, 1370), 0));
+        assert!(clear(ShapeLayer::Li1, Rect::new(12000, 1200, 12170, 1370), 1));
+        assert!(clear(ShapeLayer::Met1, Rect::new(12000, 1200, 12170, 1370), 0));
+        assert!(clear(ShapeLayer::Li1, Rect::new(12000, 1340, 12170, 1510), 0));
     }
 }

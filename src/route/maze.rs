@@ -549,7 +549,9 @@ mod tests {
         assert_eq!(err.failed_nets(), vec!["X"]);
         let message = err.to_string();
         assert!(
-            message.starts_with("net X: terminals li1 (0.00 1.70) and li1 (1.70 1.02) separated; blocked by"),
+            message.starts_with(
+                "net X: terminals li1 (0.00 1.70) and li1 (1.70 1.02) separated; blocked by"
+            ),
             "{message}"
         );
         assert!(message.contains("blockage at"), "{message}");

@@ -229,8 +229,8 @@ fn router_for(kind: RouterKind) -> &'static dyn Router {
 /// wires of others. Returns the whole solution or an error naming every failed net.
 pub fn route_all(problem: &Problem) -> Result<Solution, RouteError> {
     let mut state = RouteState::new(problem);
-    let (negotiated, sequential): (Vec<usize>, Vec<usize>) = (0..problem.nets.len())
-        .partition(|&n| problem.nets[n].router == RouterKind::Negotiated);
+    let (negotiated, sequential): (Vec<usize>, Vec<usize>) =
+        (0..problem.nets.len()).partition(|&n| problem.nets[n].router == RouterKind::Negotiated);
     let mut queue: VecDeque<usize> = sequential.into_iter().collect();
     let mut failures = Vec::new();
     let mut ripups = 0;

@@ -39,7 +39,11 @@ impl Router for NegotiatedRouter {
 /// Negotiates `nets` (in problem order) into `state`, whose other routed wires stay hard.
 /// Returns the nets that could not be routed even with sharing, or that still shared
 /// space after [`MAX_ROUNDS`] rounds; on success every net is routed and nothing shared.
-pub(crate) fn negotiate(problem: &Problem, state: &mut RouteState, nets: &[usize]) -> Vec<NetFailure> {
+pub(crate) fn negotiate(
+    problem: &Problem,
+    state: &mut RouteState,
+    nets: &[usize],
+) -> Vec<NetFailure> {
     let mut soft = vec![false; problem.nets.len()];
     for &n in nets {
         soft[n] = true;
@@ -62,11 +66,10 @@ pub(crate) fn negotiate(problem: &Problem, state: &mut RouteState, nets: &[usize
             break;
         }
         let sharing = state.shared();
-        let still: Vec<usize> = (0..problem.nets.len())
+        // Only the nets still sharing go round again.
+        todo = (0..problem.nets.len())
             .filter(|&n| !sharing.with[n].is_empty())
             .collect();
-        // Only the nets still sharing go round again.
-        todo = still;
         if todo.is_empty() {
             break;
         }

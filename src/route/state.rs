@@ -193,12 +193,19 @@ impl RouteState {
 
     /// How many other negotiating nets' wires `rect` on `layer` would be too close to.
     pub(crate) fn sharing(&self, layer: ShapeLayer, rect: &Rect, net: usize) -> usize {
+        self.sharing_all(&[(layer, *rect)], net)
+    }
+
+    /// Like [`RouteState::sharing`] for several shapes together (each net counted once).
+    fn sharing_all(&self, shapes: &[(ShapeLayer, Rect)], net: usize) -> usize {
         let mut others = BTreeSet::new();
-        self.index.for_each_conflict(layer, rect, net, |_, e| {
-            if !self.blocks(e) {
-                others.extend(e.shape.net);
-            }
-        });
+        for (layer, rect) in shapes {
+            self.index.for_each_conflict(*layer, rect, net, |_, e| {
+                if !self.blocks(e) {
+                    others.extend(e.shape.net);
+                }
+            });
+        }
         others.len()
     }
 
@@ -273,15 +280,9 @@ impl RouteState {
             .into_iter()
             .filter(|&(_, legal)| legal)
             .map(|(along_x, _)| {
-                let mut others = BTreeSet::new();
-                for s in shapes(along_x) {
-                    self.index.for_each_conflict(s.layer, &s.rect, net, |_, e| {
-                        if !self.blocks(e) {
-                            others.extend(e.shape.net);
-                        }
-                    });
-                }
-                others.len()
+                let drawn: Vec<(ShapeLayer, Rect)> =
+                    shapes(along_x).iter().map(|s| (s.layer, s.rect)).collect();
+                self.sharing_all(&drawn, net)
             })
             .min()
             .unwrap_or(0)

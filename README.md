@@ -21,7 +21,7 @@ two cores (integration tests 237 s, the OpenROAD block and its damaged copy abou
 each) and about 5 minutes on eight.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
-`make bench` (router benchmark), `make block` (the OpenROAD block), `make temps` (Liberty for
+`make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make block` (the OpenROAD block), `make temps` (Liberty for
 every corner).
 
 ## For course staff: the M1 labs
@@ -50,7 +50,7 @@ submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
   GDS and `.mag` are regenerated under `build/` and never committed. The layout name is
   `gatelabs__<cell>`, so Magic's view is `build/cells/<cell>/gatelabs__<cell>.mag`.
 - `src/`: the Rust core — `tech` (layers, rules, templates: the one place for numbers),
-  `symbolic` (source format), `layout` (geometry), `route` (Lee maze and track routers),
+  `symbolic` (source format), `layout` (geometry), `route` (negotiated-congestion, Lee maze and track routers),
   `routescript`, `write` (GDS, LEF, .mag), `signoff` (DRC/LVS/XOR runners), `charz`
   (characterization, Liberty), `grade`; `src/main.rs` is a thin CLI (`gatelabs --help`).
 - `scripts/`: Magic Tcl, KLayout Python and shell the runners drive.
