@@ -5,7 +5,8 @@
 //! whole flow: routing, pin landings, and the independent checker), mean wirelength and
 //! vias of the routed orders, and the time per order against the maze router's.
 //!
-//! Run with `cargo bench --bench route_orders` (RAYON_NUM_THREADS caps the threads).
+//! Run with `cargo bench --bench route_orders` (RAYON_NUM_THREADS caps the threads;
+//! sampling knobs in `main`).
 
 use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -110,9 +111,11 @@ fn run(skeleton: &Layout, router: RouterKind, orders: &[Vec<String>]) -> Tally {
 }
 
 fn main() {
-    // The peers fail slowly (every landing retry), so a quick run may sample their orders:
-    // ROUTE_ORDERS_PEER_STRIDE=n routes every n-th order with them (default: all).
-    let peer_stride: usize = std::env::var("ROUTE_ORDERS_PEER_STRIDE").map_or(1, |v| v.parse().expect("a whole number"));
+    // A quick run may sample: ROUTE_ORDERS_STRIDE=n routes every n-th order, and
+    // ROUTE_ORDERS_PEER_STRIDE=m every m-th of those with the peers, which fail slowly
+    // (every landing retry). Both default to 1: all orders.
+    let stride = |name: &str| std::env::var(name).map_or(1, |v| v.parse::<usize>().expect("a whole number"));
+    let (all_stride, peer_stride) = (stride("ROUTE_ORDERS_STRIDE"), stride("ROUTE_ORDERS_PEER_STRIDE"));
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("labs");
     let mut labs: Vec<_> = std::fs::read_dir(&root).unwrap().map(|e| e.unwrap().path()).collect();
     labs.sort();
@@ -127,14 +130,14 @@ fn main() {
         let cell = symbolic::read(&sym).unwrap_or_else(|e| panic!("{e}"));
         let skeleton = layout::generate(&cell).unwrap_or_else(|e| panic!("{lab}: {e}"));
         let nets: Vec<String> = skeleton.terminals.keys().cloned().collect();
-        let orders = orders(&nets);
+        let orders: Vec<Vec<String>> = orders(&nets).into_iter().step_by(all_stride).collect();
         eprintln!("{lab}: {} nets, {} orders", nets.len(), orders.len());
         let tallies: Vec<(&str, Tally, usize)> = ROUTERS
             .iter()
             .map(|&(name, kind)| {
                 // The default router on every order; its peers on every `peer_stride`-th.
-                let stride = if kind == RouterKind::Negotiated { 1 } else { peer_stride };
-                let sample: Vec<Vec<String>> = orders.iter().step_by(stride).cloned().collect();
+                let step = if kind == RouterKind::Negotiated { 1 } else { peer_stride };
+                let sample: Vec<Vec<String>> = orders.iter().step_by(step).cloned().collect();
                 let t = Instant::now();
                 let tally = run(&skeleton, kind, &sample);
                 eprintln!("  {name}: {}/{} in {:.1} s", tally.routed.load(Ordering::Relaxed), sample.len(), t.elapsed().as_secs_f64());

@@ -180,6 +180,12 @@ impl RouteScript {
         let spots: BTreeMap<String, Vec<Spot>> = base.signal_pins().into_iter().map(|p| (p.to_string(), landing_spots(&base, p))).collect();
         let mut every_pin: Vec<Landing> = base.signal_pins().into_iter().map(|p| (p.to_string(), 0)).collect();
         every_pin.sort();
+        // Every pin that has room on a terminal: no wire is needed to reach those landings.
+        let at_terminals: Vec<Landing> = every_pin
+            .iter()
+            .filter(|(p, _)| spots[p].first().is_some_and(|(at, _)| base.terminals[p].iter().any(|t| (t.ix, t.iy) == *at)))
+            .cloned()
+            .collect();
         let mut attempts: Vec<Vec<Landing>> = vec![Vec::new()];
         let mut first_failure = None;
         let mut next = 0;
@@ -209,7 +215,9 @@ impl RouteScript {
                 }
                 Err(e) => {
                     first_failure.get_or_insert(e);
-                    // The same pins, each landing moved to its next terminal in turn.
+                    // The pins with room on a terminal all reserved there, then the same
+                    // pins, each landing moved to its next spot in turn.
+                    followers.push(at_terminals.clone());
                     for i in 0..reserve.len() {
                         let (pin, k) = &reserve[i];
                         if k + 1 < spots[pin].len() {
@@ -335,7 +343,13 @@ fn landing_spots(base: &Layout, pin: &str) -> Vec<Spot> {
         }
     }
     spots.sort_by_key(|&(d, (ix, iy), _)| (d, iy, ix));
-    spots.into_iter().map(|(_, at, pad)| (at, pad)).collect()
+    // The terminals keep their own order, ahead of the free nodes.
+    let mut ordered: Vec<Spot> = terminals
+        .iter()
+        .filter_map(|t| spots.iter().find(|(d, at, _)| *d == 0 && *at == (t.ix, t.iy)).map(|&(_, at, pad)| (at, pad)))
+        .collect();
+    ordered.extend(spots.into_iter().filter(|(d, _, _)| *d > 0).map(|(_, at, pad)| (at, pad)));
+    ordered
 }
 
 fn unreachable_pins(layout: &Layout) -> Vec<String> {
