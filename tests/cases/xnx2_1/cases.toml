@@ -21,12 +21,12 @@ fails = ["lvs", "sim"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "net: layout `X` vs reference `X`" }
 
-# A 0.20 x 0.45 um met1 island 0.10 um above the B wire (y 1.29-1.43): met1 spacing
-# (m1.2 is 0.14 um).
+# A 0.40 x 0.30 um met1 island 0.10 um below the B wire (y 1.80-1.94) and 0.14 um above
+# the X wire (y 1.12-1.26): met1 spacing to B (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [3.00, 1.53, 3.20, 1.98] }]
+edits = [{ op = "add", layer = [68, 20], box = [2.95, 1.40, 3.35, 1.70] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
