@@ -27,18 +27,9 @@ const ROUTERS: [(&str, RouterKind); 3] = [
     ("track", RouterKind::Track),
 ];
 
-/// SplitMix64: a fixed-seed generator, so every run samples the same orders.
-struct Rng(u64);
-
-impl Rng {
-    fn next(&mut self) -> u64 {
-        self.0 = self.0.wrapping_add(0x9E37_79B9_7F4A_7C15);
-        let mut z = self.0;
-        z = (z ^ (z >> 30)).wrapping_mul(0xBF58_476D_1CE4_E5B9);
-        z = (z ^ (z >> 27)).wrapping_mul(0x94D0_49BB_1331_11EB);
-        z ^ (z >> 31)
-    }
-}
+#[path = "common/rng.rs"]
+mod rng;
+use rng::Rng;
 
 /// Every permutation of `items` (Heap's algorithm, iterative).
 fn permutations(items: &[String]) -> Vec<Vec<String>> {
@@ -69,7 +60,7 @@ fn orders(nets: &[String]) -> Vec<Vec<String>> {
         .map(|_| {
             let mut order = nets.to_vec();
             for i in (1..order.len()).rev() {
-                order.swap(i, (rng.next() % (i as u64 + 1)) as usize);
+                order.swap(i, rng.below(i + 1));
             }
             order
         })

@@ -19,22 +19,9 @@ const SEEDS: [u64; 3] = [0x5EED_0130, 0x5EED_0131, 0x5EED_0132];
 const BUDGET: Duration = Duration::from_millis(500);
 const MAX_REPS: usize = 25;
 
-/// SplitMix64: a fixed-seed generator, so every run sees the same problems.
-struct Rng(u64);
-
-impl Rng {
-    fn next(&mut self) -> u64 {
-        self.0 = self.0.wrapping_add(0x9E37_79B9_7F4A_7C15);
-        let mut z = self.0;
-        z = (z ^ (z >> 30)).wrapping_mul(0xBF58_476D_1CE4_E5B9);
-        z = (z ^ (z >> 27)).wrapping_mul(0x94D0_49BB_1331_11EB);
-        z ^ (z >> 31)
-    }
-
-    fn below(&mut self, n: usize) -> usize {
-        (self.next() % n as u64) as usize
-    }
-}
+#[path = "common/rng.rs"]
+mod rng;
+use rng::Rng;
 
 fn square_at(grid: &Grid, rules: &WireRules, layer: RLayer, ix: usize, iy: usize) -> Rect {
     grid.run_rect(rules, layer, (ix, iy), (ix, iy))
