@@ -52,3 +52,54 @@ a CI run used two other cores:
 All lab cells route together in about 21 ms on one core, well inside the one-second
 target. mux2i_1 and xnx2_1 cost most because their first pass (no pin landings reserved)
 leaves a pin unreachable and the cell is routed again with landings reserved.
+
+## Every net order of the lab skeletons
+
+`cargo bench --bench route_orders` (source: `benches/route_orders.rs`). For each lab's
+skeleton placement (`labs/<lab>/skeleton.sym`, every later lab included automatically) it
+routes the net orders the way a student's script would (`router <r>` and `order <all nets>`
+at default costs) through the whole script flow: routing, pin-landing retries, and the
+independent legality checker (`route::check`), which every result must pass before it
+counts as legal. All orders up to 8 nets (5000 fixed random ones beyond). The negotiated
+router (the default) ran every order; its peers every 13th of them
+(`ROUTE_ORDERS_PEER_STRIDE=13`, to fit the run in the time available; the bench's
+default is every order for every router). Three threads, on a VM shared with other jobs
+(load average about 14 on 8 cores), so absolute times are inflated; "time vs maze" is
+the mean time per order against the maze router's in the same run.
+
+| lab | nets | orders tried | router | legal | mean wirelength um | mean vias | mean ms/order | worst ms | time vs maze |
+|---|---|---|---|---|---|---|---|---|---|
+| cplsum_1 | 7 | 5040 | negotiated | 5040/5040 (100.0 %) | 15.37 | 6.0 | 21.66 | 307.9 | 5.45 |
+| cplsum_1 | 7 | 388 | maze | 388/388 (100.0 %) | 15.52 | 5.5 | 3.97 | 18.0 | 1.00 |
+| cplsum_1 | 7 | 388 | track | 0/388 (0.0 %) | - | - | 23.36 | 82.8 | 5.88 |
+| mux2i_1 | 8 | 40320 | negotiated | 40320/40320 (100.0 %) | 23.38 | 10.1 | 77.79 | 2194.2 | 1.84 |
+| mux2i_1 | 8 | 3102 | maze | 37/3102 (1.2 %) | 21.51 | 9.0 | 42.33 | 62.9 | 1.00 |
+| mux2i_1 | 8 | 3102 | track | 0/3102 (0.0 %) | - | - | 5.76 | 22.2 | 0.14 |
+| tg_1 | 6 | 720 | negotiated | 720/720 (100.0 %) | 0.00 | 0.0 | 0.04 | 4.0 | 1.33 |
+| tg_1 | 6 | 56 | maze | 56/56 (100.0 %) | 0.00 | 0.0 | 0.03 | 0.1 | 1.00 |
+| tg_1 | 6 | 56 | track | 56/56 (100.0 %) | 0.00 | 0.0 | 0.03 | 0.1 | 0.95 |
+| tgmaj_1 | 5 | 120 | negotiated | 120/120 (100.0 %) | 11.32 | 4.3 | 5.35 | 11.7 | 0.52 |
+| tgmaj_1 | 5 | 10 | maze | 8/10 (80.0 %) | 10.89 | 4.0 | 10.27 | 23.9 | 1.00 |
+| tgmaj_1 | 5 | 10 | track | 0/10 (0.0 %) | - | - | 2.86 | 3.8 | 0.28 |
+| xnx2_1 | 8 | 40320 | negotiated | 40320/40320 (100.0 %) | 42.64 | 13.8 | 20.02 | 362.2 | 0.43 |
+| xnx2_1 | 8 | 3102 | maze | 2561/3102 (82.6 %) | 40.64 | 12.5 | 46.43 | 276.0 | 1.00 |
+| xnx2_1 | 8 | 3102 | track | 0/3102 (0.0 %) | - | - | 25.26 | 237.2 | 0.54 |
+
+Reading the numbers:
+
+- The negotiated router routes 100 % of the orders of every lab skeleton. The maze router
+  routes 1.2 % of mux2i_1's orders and 82.6 % of xnx2_1's; the track router (one trunk
+  per net) routes none of the multi-terminal cells.
+- Routing every order costs little wire: the negotiated router's mean wirelength over all
+  orders is within 10 % of the maze router's over the orders it routes
+  (mux2i_1 23.4 vs 21.5 um, xnx2_1 42.6 vs 40.6 um, cplsum_1 15.4 vs 15.5 um), with about
+  one via more per cell.
+- Time: mean 78 ms per order on mux2i_1 (1.8x the maze router, which gives up early),
+  20 ms on xnx2_1 (0.43x);
+  the worst order took 2.2 s under this load, so the "< 1 s each" goal is met on average
+  but not for every order on a loaded machine.
+- Sign-off is not part of this bench (Magic and KLayout take about 45 s a cell); the
+  reference cells, rebuilt with the negotiated router, pass `gatelabs signoff` and the
+  grader cases.
+- tg_1's skeleton has nothing to join (its devices carry placeholder nets until the
+  student names them), so it only shows that every router accepts every order.
