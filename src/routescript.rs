@@ -164,9 +164,11 @@ fn shape_layer(l: Layer) -> Option<ShapeLayer> {
 impl RouteScript {
     /// Wire `layout` with the routers as this script directs, fill same-net notches, and
     /// make sure a block router can land a via on every signal pin. Pins left unreachable
-    /// by a pass get a reserved landing on one of their terminals and the cell is routed
-    /// again; a pass that fails with landings reserved tries the next terminal of each.
-    /// On failure the layout is left as it was, with the first pass's error.
+    /// by a pass get a reserved landing (on a terminal, else on a free grid node near one)
+    /// and the cell is routed again; after a failed pass, the pins with room on a terminal
+    /// are reserved there, then each reserved landing moves to its next spot, for at most
+    /// [`MAX_PASSES`] passes. On failure the layout is left as it was, with the first
+    /// pass's error.
     pub fn route(&self, layout: &mut Layout) -> anyhow::Result<Vec<route::NetReport>> {
         let mut base = layout.clone();
         for (layer, net, rect) in &self.fixed {
@@ -193,8 +195,7 @@ impl RouteScript {
             let reserve = attempts[next].clone();
             next += 1;
             let mut followers = Vec::new();
-            let res = self.route_once(&base, &reserve, &spots);
-            match res {
+            match self.route_once(&base, &reserve, &spots) {
                 Ok((routed, reports)) => {
                     let unreachable = unreachable_pins(&routed);
                     if unreachable.is_empty() {
