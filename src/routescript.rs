@@ -167,7 +167,7 @@ impl RouteScript {
     /// by a pass get a reserved landing (on a terminal, else on a free grid node near one)
     /// and the cell is routed again; after a failed pass, the pins with room on a terminal
     /// are reserved there, then each reserved landing moves to its next spot, for at most
-    /// [`MAX_PASSES`] passes. On failure the layout is left as it was, with the first
+    /// `MAX_PASSES` passes. On failure the layout is left as it was, with the first
     /// pass's error.
     pub fn route(&self, layout: &mut Layout) -> anyhow::Result<Vec<route::NetReport>> {
         let mut base = layout.clone();
