@@ -5,10 +5,10 @@
 //! Without a `router` line only the nets named by `order` or `net` are wired.
 //!
 //! ```text
-//! router maze                       # default router for every net: maze | track
+//! router negotiated                 # default router for every net: negotiated | maze | track
 //! order Y A                         # routed first, in this order; other nets follow by name
-//! cost length=1 bend=100 via=1000 met1=1
-//! net A router=track                # per-net router and costs
+//! cost length=1 bend=100 via=1000 met1=1 share=1000 growth=150
+//! net A router=track                # per-net router and costs (not share/growth)
 //! block li1 0.50 1.00 0.80 1.20     # rectangle (um) no net may use
 //! fixed met1 A 0.20 1.00 1.60 1.14  # a kept wire of net A
 //! ```
@@ -18,6 +18,15 @@ use crate::symbolic::SourceError;
 use crate::tech::Layer;
 use std::collections::BTreeMap;
 use std::path::Path;
+
+/// A reserved via landing: the pin, and the first of its terminals to try it on.
+type Landing = (String, usize);
+
+/// A grid node where a via landing could be kept, and its met1 pad.
+type Spot = ((usize, usize), Rect);
+
+/// Routing passes `RouteScript::route` may spend on moving pin landings around.
+const MAX_PASSES: usize = 16;
 
 /// A parsed router script.
 #[derive(Debug, Clone, Default)]
@@ -34,7 +43,8 @@ fn parse_router(s: &str) -> Result<RouterKind, String> {
     match s {
         "maze" => Ok(RouterKind::Maze),
         "track" => Ok(RouterKind::Track),
-        _ => Err(format!("expected router `maze` or `track`, found `{s}`")),
+        "negotiated" => Ok(RouterKind::Negotiated),
+        _ => Err(format!("expected router `negotiated`, `maze` or `track`, found `{s}`")),
     }
 }
 
@@ -48,7 +58,10 @@ fn parse_costs<'a>(base: Costs, words: impl Iterator<Item = &'a str>) -> Result<
             "bend" => c.bend = n,
             "via" => c.via = n,
             "met1" => c.met1_penalty = n,
-            _ => return Err(format!("expected a cost `length`, `bend`, `via` or `met1`, found `{k}`")),
+            "share" => c.share = n,
+            "growth" if n > 100 => c.growth = n,
+            "growth" => return Err(format!("expected `growth` above 100 (percent per round), found `{v}`")),
+            _ => return Err(format!("expected a cost `length`, `bend`, `via`, `met1`, `share` or `growth`, found `{k}`")),
         }
     }
     Ok(c)
@@ -94,7 +107,14 @@ pub fn parse(text: &str, file: &Path) -> Result<RouteScript, SourceError> {
         let words: Vec<&str> = content.split_whitespace().collect();
         match words[0] {
             "router" => s.default_router = Some(parse_router(words.get(1).copied().unwrap_or("")).map_err(err)?),
-            "order" => s.order.extend(words[1..].iter().map(|w| w.to_string())),
+            "order" => {
+                for name in &words[1..] {
+                    if s.order.iter().any(|n| n == name) {
+                        return Err(err(format!("net `{name}` is ordered twice")));
+                    }
+                    s.order.push(name.to_string());
+                }
+            }
             "cost" => s.costs = Some(parse_costs(Costs::default(), words[1..].iter().copied()).map_err(err)?),
             "net" => {
                 let name = words.get(1).ok_or_else(|| err("expected a net name after `net`".into()))?.to_string();
@@ -103,6 +123,9 @@ pub fn parse(text: &str, file: &Path) -> Result<RouteScript, SourceError> {
                 for kv in &words[2..] {
                     match kv.split_once('=') {
                         Some(("router", v)) => router = Some(parse_router(v).map_err(err)?),
+                        Some((k @ ("share" | "growth"), _)) => {
+                            return Err(err(format!("`{k}` prices a negotiation among all nets: set it on the `cost` line")))
+                        }
                         _ => cost_words.push(*kv),
                     }
                 }
@@ -141,8 +164,11 @@ fn shape_layer(l: Layer) -> Option<ShapeLayer> {
 impl RouteScript {
     /// Wire `layout` with the routers as this script directs, fill same-net notches, and
     /// make sure a block router can land a via on every signal pin. Pins left unreachable
-    /// by a first pass get a reserved landing and the cell is routed again. On failure the
-    /// layout is left as it was.
+    /// by a pass get a reserved landing (on a terminal, else on a free grid node near one)
+    /// and the cell is routed again; after a failed pass, the pins with room on a terminal
+    /// are reserved there, then each reserved landing moves to its next spot, for at most
+    /// `MAX_PASSES` passes. On failure the layout is left as it was, with the first
+    /// pass's error.
     pub fn route(&self, layout: &mut Layout) -> anyhow::Result<Vec<route::NetReport>> {
         let mut base = layout.clone();
         for (layer, net, rect) in &self.fixed {
@@ -153,15 +179,23 @@ impl RouteScript {
         }
         // Reservations close routing channels, so grow them only as far as needed:
         // none, then the pins found unreachable (growing), then every signal pin.
-        let mut every_pin: Vec<String> = base.signal_pins().into_iter().map(String::from).collect();
+        let spots: BTreeMap<String, Vec<Spot>> = base.signal_pins().into_iter().map(|p| (p.to_string(), landing_spots(&base, p))).collect();
+        let mut every_pin: Vec<Landing> = base.signal_pins().into_iter().map(|p| (p.to_string(), 0)).collect();
         every_pin.sort();
-        let mut attempts: Vec<Vec<String>> = vec![Vec::new()];
+        // Every pin that has room on a terminal: no wire is needed to reach those landings.
+        let at_terminals: Vec<Landing> = every_pin
+            .iter()
+            .filter(|(p, _)| spots[p].first().is_some_and(|(at, _)| base.terminals[p].iter().any(|t| (t.ix, t.iy) == *at)))
+            .cloned()
+            .collect();
+        let mut attempts: Vec<Vec<Landing>> = vec![Vec::new()];
         let mut first_failure = None;
         let mut next = 0;
-        while next < attempts.len() {
+        while next < attempts.len() && next < MAX_PASSES {
             let reserve = attempts[next].clone();
             next += 1;
-            match self.route_once(&base, &reserve) {
+            let mut followers = Vec::new();
+            match self.route_once(&base, &reserve, &spots) {
                 Ok((routed, reports)) => {
                     let unreachable = unreachable_pins(&routed);
                     if unreachable.is_empty() {
@@ -175,15 +209,29 @@ impl RouteScript {
                             unreachable.join(", ")
                         )
                     });
-                    let mut grown: Vec<String> = reserve.iter().chain(&unreachable).cloned().collect();
+                    let mut grown = reserve.clone();
+                    grown.extend(unreachable.into_iter().filter(|u| !reserve.iter().any(|(p, _)| p == u)).map(|u| (u, 0)));
                     grown.sort();
-                    grown.dedup();
-                    if !attempts.contains(&grown) {
-                        attempts.push(grown);
-                    }
+                    followers.push(grown);
                 }
                 Err(e) => {
                     first_failure.get_or_insert(e);
+                    // The pins with room on a terminal all reserved there, then the same
+                    // pins, each landing moved to its next spot in turn.
+                    followers.push(at_terminals.clone());
+                    for i in 0..reserve.len() {
+                        let (pin, k) = &reserve[i];
+                        if k + 1 < spots[pin].len() {
+                            let mut moved = reserve.clone();
+                            moved[i].1 = k + 1;
+                            followers.push(moved);
+                        }
+                    }
+                }
+            }
+            for f in followers {
+                if !attempts.contains(&f) {
+                    attempts.push(f);
                 }
             }
             if next == attempts.len() && !attempts.contains(&every_pin) {
@@ -194,7 +242,7 @@ impl RouteScript {
     }
 
     /// One routing pass over `base`, keeping a via landing free on each pin in `reserve`.
-    fn route_once(&self, base: &Layout, reserve: &[String]) -> anyhow::Result<(Layout, Vec<route::NetReport>)> {
+    fn route_once(&self, base: &Layout, reserve: &[Landing], spots: &BTreeMap<String, Vec<Spot>>) -> anyhow::Result<(Layout, Vec<route::NetReport>)> {
         // Without a default router only the nets the script names are wired: a student
         // skeleton routes nothing until the student says what to route.
         let mut names: Vec<String> = self.order.clone();
@@ -216,11 +264,12 @@ impl RouteScript {
                 Some(route::Shape { layer, rect: s.rect, net })
             })
             .collect();
-        for pin in reserve {
+        let mut extra_terminals: BTreeMap<&str, Node> = BTreeMap::new();
+        for (pin, k) in reserve {
             let Some(&net) = index.get(pin.as_str()) else { continue };
-            let landing = base.terminals[pin].iter().find_map(|t| base.legal_access_pad(pin, base.xs[t.ix], base.ys[t.iy]));
-            if let Some(rect) = landing {
+            if let Some(&(at, rect)) = spots[pin].get(*k) {
                 fixed.push(route::Shape { layer: ShapeLayer::Met1, rect, net: Some(net) });
+                extra_terminals.insert(pin.as_str(), Node { layer: RLayer::Li1, ix: at.0, iy: at.1 });
             }
         }
         for (layer, rect) in &self.blockages {
@@ -232,8 +281,12 @@ impl RouteScript {
                 let (router, costs) = self.per_net.get(n).cloned().unwrap_or((None, None));
                 NetSpec {
                     name: n.clone(),
-                    terminals: base.terminals[n].iter().map(|t| Node { layer: RLayer::Li1, ix: t.ix, iy: t.iy }).collect(),
-                    router: router.or(self.default_router).unwrap_or(RouterKind::Maze),
+                    terminals: base.terminals[n]
+                        .iter()
+                        .map(|t| Node { layer: RLayer::Li1, ix: t.ix, iy: t.iy })
+                        .chain(extra_terminals.get(n.as_str()).copied())
+                        .collect(),
+                    router: router.or(self.default_router).unwrap_or(RouterKind::Negotiated),
                     costs,
                 }
             })
@@ -247,6 +300,10 @@ impl RouteScript {
             max_ripups: 8,
         };
         let solution = route::route_all(&problem).map_err(|e| anyhow::anyhow!("{}: {e}", base.name))?;
+        // Every router's result passes the independent checker before it is drawn.
+        if let Some(v) = route::check::check(&problem, &solution).first() {
+            anyhow::bail!("{}: the routers drew an illegal result ({v}); please report this as a router bug", base.name);
+        }
         let mut routed = base.clone();
         for s in &solution.shapes {
             let layer = match s.layer {
@@ -259,6 +316,41 @@ impl RouteScript {
         routed.fill_notches();
         Ok((routed, solution.per_net))
     }
+}
+
+/// Grid nodes where `pin` could keep a via landing, with the met1 pad: its terminals
+/// first, then free nodes (li1 clear of other nets, pad clear of other met1) nearest to
+/// them.
+fn landing_spots(base: &Layout, pin: &str) -> Vec<Spot> {
+    let terminals = &base.terminals[pin];
+    let li_half = crate::tech::RULES.li_width / 2;
+    let li_clear = |x: i64, y: i64| {
+        let square = Rect::new(x - li_half, y - li_half, x + li_half, y + li_half);
+        base.shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Li1 && s.net.as_deref() != Some(pin))
+            .all(|s| s.rect.is_spaced(&square, crate::tech::RULES.li_space))
+    };
+    let mut spots: Vec<(i64, (usize, usize), Rect)> = Vec::new();
+    for iy in 0..base.ys.len() {
+        for ix in 0..base.xs.len() {
+            let (x, y) = (base.xs[ix], base.ys[iy]);
+            let distance = terminals.iter().map(|t| (base.xs[t.ix] - x).abs() + (base.ys[t.iy] - y).abs()).min().unwrap_or(0);
+            if let Some(pad) = base.legal_access_pad(pin, x, y) {
+                if distance == 0 || li_clear(x, y) {
+                    spots.push((distance, (ix, iy), pad));
+                }
+            }
+        }
+    }
+    spots.sort_by_key(|&(d, (ix, iy), _)| (d, iy, ix));
+    // The terminals keep their own order, ahead of the free nodes.
+    let mut ordered: Vec<Spot> = terminals
+        .iter()
+        .filter_map(|t| spots.iter().find(|(d, at, _)| *d == 0 && *at == (t.ix, t.iy)).map(|&(_, at, pad)| (at, pad)))
+        .collect();
+    ordered.extend(spots.into_iter().filter(|(d, _, _)| *d > 0).map(|(_, at, pad)| (at, pad)));
+    ordered
 }
 
 fn unreachable_pins(layout: &Layout) -> Vec<String> {
@@ -283,12 +375,34 @@ mod tests {
     }
 
     #[test]
+    fn negotiation_knobs_are_global() {
+        let s = parse("router negotiated\ncost share=400 growth=200\n", Path::new("x.route")).unwrap();
+        assert_eq!(s.default_router, Some(RouterKind::Negotiated));
+        let c = s.costs.unwrap();
+        assert_eq!((c.share, c.growth, c.via), (400, 200, Costs::default().via));
+        let e = parse("cost via=5\nnet A share=10\n", Path::new("x.route")).unwrap_err();
+        assert_eq!(e.line, 2);
+        assert!(e.message.contains("set it on the `cost` line"), "{e}");
+        let e = parse("cost growth=100\n", Path::new("x.route")).unwrap_err();
+        assert!(e.message.contains("above 100"), "{e}");
+    }
+
+    #[test]
+    fn a_net_ordered_twice_is_refused_at_its_line() {
+        let e = parse("router maze\norder A Y\n\norder B A Y\n", Path::new("cells/x/x.route")).unwrap_err();
+        assert_eq!(e.line, 4);
+        assert!(e.to_string().contains("cells/x/x.route:4: net `A` is ordered twice"), "{e}");
+        let e = parse("order A A Y\n", Path::new("x.route")).unwrap_err();
+        assert!(e.to_string().contains("x.route:1: net `A` is ordered twice"), "{e}");
+    }
+
+    #[test]
     fn bad_lines_name_the_line() {
         let e = parse("router maze\nblock li1 0.5 1.0 0.8\n", Path::new("x.route")).unwrap_err();
         assert_eq!(e.line, 2);
         assert!(e.to_string().contains("x.route:2: expected four coordinates"), "{e}");
         let e = parse("router lee\n", Path::new("x.route")).unwrap_err();
-        assert!(e.message.contains("`maze` or `track`"));
+        assert!(e.message.contains("`negotiated`, `maze` or `track`"));
         let e = parse("block li1 0.5 1.0 0.8 1.003\n", Path::new("x.route")).unwrap_err();
         assert!(e.message.contains("5 nm grid"));
     }

@@ -141,3 +141,17 @@ edits = [{ op = "add", layer = [68, 20], box = [10.0, 1.0, 1010.0, 1.5] }]
 fails = ["template"]
 passes = ["build"]
 reason = { check = "template", contains = "met1 shape (10.000, 1.000)-(1010.000, 1.500) um outside the cell frame" }
+
+# `order A A Y`: refused when the script is read, naming the file and line.
+[[case]]
+name = "ordered_twice"
+submission = "ordered_twice"
+fails = ["build"]
+reason = { check = "build", contains = "ordered_twice/tg_1.route:3: net `A` is ordered twice" }
+
+# A routing failure reports positions in um (as the script is written), not grid indices.
+[[case]]
+name = "route_error_um"
+submission = "route_error_um"
+fails = ["build"]
+reason = { check = "build", contains = "net A: terminals li1 (0.28 0.34) and li1 (1.24 2.38) separated; blocked by" }
