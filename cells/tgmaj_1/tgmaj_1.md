@@ -14,8 +14,8 @@ Transmission-gate carry, COUT = A.HN + CIN.H, i.e. COUT = H ? CIN : A.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00423 | 0.00440 |
-| CIN | input | 0.00417 | 0.00434 |
+| A | input | 0.00415 | 0.00433 |
+| CIN | input | 0.00427 | 0.00445 |
 | H | input | 0.00196 | 0.00193 |
 | HN | input | 0.00144 | 0.00141 |
 | COUT | output | - | - |
@@ -27,12 +27,12 @@ Kit: `sky130_fd_sc_hd__maj3_1` (carry = majority(A, B, CIN); H has no kit counte
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.091 / 0.083 | 0.230 / 0.098 | -0.0187 / -0.0121 | 0.218 / 0.416 | 0.111 / 0.097 | 0.0270 / 0.0007 |
-| A->COUT | ss_125C_1v60 | 0.127 / 0.110 | 0.287 / 0.122 | -0.0150 / -0.0094 | 0.389 / 0.863 | 0.184 / 0.210 | 0.0218 / -0.0003 |
-| CIN->COUT | tt_027C_1v80 | 0.090 / 0.083 | 0.230 / 0.099 | -0.0189 / -0.0119 | 0.228 / 0.415 | 0.111 / 0.096 | 0.0279 / 0.0000 |
-| CIN->COUT | ss_125C_1v60 | 0.126 / 0.109 | 0.286 / 0.123 | -0.0152 / -0.0092 | 0.400 / 0.867 | 0.184 / 0.187 | 0.0226 / 0.0003 |
-| H->COUT | tt_027C_1v80 | 0.129 / 0.095 | 0.170 / 0.074 | -0.0174 / -0.0134 | - | - | - |
-| H->COUT | ss_125C_1v60 | 0.172 / 0.126 | 0.235 / 0.106 | -0.0139 / -0.0105 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 | -0.0187 / -0.0122 | 0.218 / 0.416 | 0.111 / 0.097 | 0.0270 / 0.0007 |
+| A->COUT | ss_125C_1v60 | 0.126 / 0.110 | 0.285 / 0.122 | -0.0149 / -0.0094 | 0.389 / 0.863 | 0.184 / 0.210 | 0.0218 / -0.0003 |
+| CIN->COUT | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 | -0.0191 / -0.0117 | 0.228 / 0.415 | 0.111 / 0.096 | 0.0279 / 0.0000 |
+| CIN->COUT | ss_125C_1v60 | 0.126 / 0.109 | 0.285 / 0.122 | -0.0153 / -0.0090 | 0.400 / 0.867 | 0.184 / 0.187 | 0.0226 / 0.0003 |
+| H->COUT | tt_027C_1v80 | 0.129 / 0.095 | 0.169 / 0.074 | -0.0173 / -0.0135 | - | - | - |
+| H->COUT | ss_125C_1v60 | 0.171 / 0.125 | 0.233 / 0.105 | -0.0138 / -0.0106 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -40,17 +40,17 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `!CIN&!H` | positive_unate | tt_027C_1v80 | 0.091 / 0.083 | 0.230 / 0.098 |
-| A->COUT | `!CIN&!H` | positive_unate | ss_125C_1v60 | 0.127 / 0.110 | 0.287 / 0.122 |
-| A->COUT | `CIN&!H` | positive_unate | tt_027C_1v80 | 0.091 / 0.083 | 0.230 / 0.098 |
-| A->COUT | `CIN&!H` | positive_unate | ss_125C_1v60 | 0.127 / 0.110 | 0.287 / 0.122 |
-| CIN->COUT | `!A&H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.230 / 0.099 |
-| CIN->COUT | `!A&H` | positive_unate | ss_125C_1v60 | 0.126 / 0.109 | 0.286 / 0.123 |
-| CIN->COUT | `A&H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.230 / 0.099 |
-| CIN->COUT | `A&H` | positive_unate | ss_125C_1v60 | 0.126 / 0.109 | 0.286 / 0.123 |
-| H->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.129 / 0.095 | 0.170 / 0.074 |
-| H->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.172 / 0.126 | 0.235 / 0.105 |
-| H->COUT | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.129 / 0.094 | 0.170 / 0.074 |
-| H->COUT | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.172 / 0.125 | 0.235 / 0.106 |
+| A->COUT | `!CIN&!H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 |
+| A->COUT | `!CIN&!H` | positive_unate | ss_125C_1v60 | 0.126 / 0.110 | 0.285 / 0.122 |
+| A->COUT | `CIN&!H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 |
+| A->COUT | `CIN&!H` | positive_unate | ss_125C_1v60 | 0.126 / 0.110 | 0.285 / 0.122 |
+| CIN->COUT | `!A&H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 |
+| CIN->COUT | `!A&H` | positive_unate | ss_125C_1v60 | 0.126 / 0.109 | 0.285 / 0.122 |
+| CIN->COUT | `A&H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 |
+| CIN->COUT | `A&H` | positive_unate | ss_125C_1v60 | 0.126 / 0.109 | 0.285 / 0.122 |
+| H->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.129 / 0.095 | 0.168 / 0.074 |
+| H->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.171 / 0.125 | 0.233 / 0.105 |
+| H->COUT | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.129 / 0.094 | 0.169 / 0.074 |
+| H->COUT | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.171 / 0.125 | 0.233 / 0.105 |
 
 **H->COUT is non_unate** in this cell. Simulation of each side state gives positive_unate when `!A&CIN`, negative_unate when `A&!CIN`: by the function `COUT = (CIN&H)|(A&!H)`, with `!A&CIN` a rising H takes COUT from 0 to 1, and with `A&!CIN` a rising H takes COUT from 1 to 0. Which way COUT moves on an edge of H depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.

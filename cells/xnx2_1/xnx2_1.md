@@ -14,8 +14,8 @@ DCVSL XOR-XNOR pair, X = A xor B, XN = !(A xor B).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00460 | 0.00451 |
-| B | input | 0.00495 | 0.00489 |
+| A | input | 0.00463 | 0.00453 |
+| B | input | 0.00487 | 0.00480 |
 | X | output | - | - |
 | XN | output | - | - |
 
@@ -26,14 +26,14 @@ Kit: `sky130_fd_sc_hd__xor2_1`, `sky130_fd_sc_hd__xnor2_1` (X against xor2_1, XN
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.454 / 0.273 | 0.238 / 0.243 | 0.0735 / 0.0499 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
-| A->X | ss_125C_1v60 | 0.728 / 0.468 | 0.344 / 0.541 | 0.0650 / 0.0527 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
-| B->X | tt_027C_1v80 | 0.438 / 0.248 | 0.239 / 0.224 | 0.0699 / 0.0331 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
-| B->X | ss_125C_1v60 | 0.697 / 0.390 | 0.344 / 0.487 | 0.0617 / 0.0363 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
-| A->XN | tt_027C_1v80 | 0.457 / 0.267 | 0.234 / 0.241 | 0.0724 / 0.0513 | 0.277 / 0.124 | 0.255 / 0.094 | 0.0188 / 0.0069 |
-| A->XN | ss_125C_1v60 | 0.734 / 0.458 | 0.337 / 0.531 | 0.0642 / 0.0543 | 0.432 / 0.235 | 0.416 / 0.195 | 0.0150 / 0.0059 |
-| B->XN | tt_027C_1v80 | 0.423 / 0.255 | 0.234 / 0.208 | 0.0660 / 0.0393 | 0.259 / 0.115 | 0.255 / 0.084 | 0.0200 / 0.0049 |
-| B->XN | ss_125C_1v60 | 0.663 / 0.412 | 0.337 / 0.438 | 0.0573 / 0.0399 | 0.402 / 0.215 | 0.416 / 0.176 | 0.0163 / 0.0039 |
+| A->X | tt_027C_1v80 | 0.454 / 0.273 | 0.237 / 0.241 | 0.0735 / 0.0500 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
+| A->X | ss_125C_1v60 | 0.728 / 0.468 | 0.342 / 0.533 | 0.0650 / 0.0526 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
+| B->X | tt_027C_1v80 | 0.431 / 0.250 | 0.237 / 0.223 | 0.0682 / 0.0335 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
+| B->X | ss_125C_1v60 | 0.679 / 0.394 | 0.342 / 0.482 | 0.0596 / 0.0356 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
+| A->XN | tt_027C_1v80 | 0.456 / 0.268 | 0.234 / 0.239 | 0.0725 / 0.0515 | 0.277 / 0.124 | 0.255 / 0.094 | 0.0188 / 0.0069 |
+| A->XN | ss_125C_1v60 | 0.732 / 0.461 | 0.337 / 0.528 | 0.0642 / 0.0547 | 0.432 / 0.235 | 0.416 / 0.195 | 0.0150 / 0.0059 |
+| B->XN | tt_027C_1v80 | 0.424 / 0.253 | 0.234 / 0.215 | 0.0666 / 0.0362 | 0.259 / 0.115 | 0.255 / 0.084 | 0.0200 / 0.0049 |
+| B->XN | ss_125C_1v60 | 0.664 / 0.402 | 0.337 / 0.461 | 0.0577 / 0.0358 | 0.402 / 0.215 | 0.416 / 0.176 | 0.0163 / 0.0039 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -41,22 +41,22 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `!B` | positive_unate | tt_027C_1v80 | 0.363 / 0.273 | 0.238 / 0.242 |
-| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.603 / 0.468 | 0.344 / 0.525 |
-| A->X | `B` | negative_unate | tt_027C_1v80 | 0.454 / 0.173 | 0.238 / 0.243 |
-| A->X | `B` | negative_unate | ss_125C_1v60 | 0.728 / 0.335 | 0.343 / 0.541 |
-| B->X | `!A` | positive_unate | tt_027C_1v80 | 0.340 / 0.248 | 0.238 / 0.185 |
-| B->X | `!A` | positive_unate | ss_125C_1v60 | 0.532 / 0.390 | 0.343 / 0.364 |
-| B->X | `A` | negative_unate | tt_027C_1v80 | 0.438 / 0.171 | 0.239 / 0.224 |
-| B->X | `A` | negative_unate | ss_125C_1v60 | 0.697 / 0.311 | 0.344 / 0.487 |
-| A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.457 / 0.175 | 0.234 / 0.241 |
-| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.734 / 0.338 | 0.337 / 0.531 |
-| A->XN | `B` | positive_unate | tt_027C_1v80 | 0.359 / 0.267 | 0.234 / 0.238 |
-| A->XN | `B` | positive_unate | ss_125C_1v60 | 0.593 / 0.458 | 0.337 / 0.525 |
-| B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.423 / 0.161 | 0.234 / 0.208 |
-| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.663 / 0.283 | 0.337 / 0.438 |
-| B->XN | `A` | positive_unate | tt_027C_1v80 | 0.353 / 0.255 | 0.234 / 0.200 |
-| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.563 / 0.412 | 0.337 / 0.413 |
+| A->X | `!B` | positive_unate | tt_027C_1v80 | 0.360 / 0.273 | 0.237 / 0.241 |
+| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.597 / 0.468 | 0.342 / 0.521 |
+| A->X | `B` | negative_unate | tt_027C_1v80 | 0.454 / 0.172 | 0.237 / 0.240 |
+| A->X | `B` | negative_unate | ss_125C_1v60 | 0.728 / 0.332 | 0.341 / 0.533 |
+| B->X | `!A` | positive_unate | tt_027C_1v80 | 0.343 / 0.250 | 0.237 / 0.184 |
+| B->X | `!A` | positive_unate | ss_125C_1v60 | 0.541 / 0.394 | 0.341 / 0.360 |
+| B->X | `A` | negative_unate | tt_027C_1v80 | 0.431 / 0.168 | 0.237 / 0.223 |
+| B->X | `A` | negative_unate | ss_125C_1v60 | 0.679 / 0.306 | 0.342 / 0.482 |
+| A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.456 / 0.175 | 0.234 / 0.238 |
+| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.732 / 0.335 | 0.337 / 0.520 |
+| A->XN | `B` | positive_unate | tt_027C_1v80 | 0.357 / 0.268 | 0.234 / 0.239 |
+| A->XN | `B` | positive_unate | ss_125C_1v60 | 0.589 / 0.461 | 0.337 / 0.528 |
+| B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.424 / 0.163 | 0.234 / 0.215 |
+| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.664 / 0.292 | 0.337 / 0.461 |
+| B->XN | `A` | positive_unate | tt_027C_1v80 | 0.349 / 0.253 | 0.234 / 0.190 |
+| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.555 / 0.402 | 0.337 / 0.381 |
 
 **A->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `X = (!A&B)|(A&!B)`, with `!B` a rising A takes X from 0 to 1, and with `B` a rising A takes X from 1 to 0. Which way X moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists A->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
 
