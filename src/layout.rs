@@ -3,6 +3,7 @@
 //!
 //! The result also names the routing grid and the terminals each net must reach, so
 //! the routers can wire it; [`Layout::add_wires`] merges their output back.
+use crate::domain;
 use crate::symbolic::{DiffNode, SymbolicCell};
 use crate::tech::{self, grid, Layer, Template, RULES};
 use std::collections::BTreeMap;
@@ -79,6 +80,8 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
     let ncols = cell.columns();
     let last_x = grid::column_x(ncols - 1);
     let width = template.width(template.sites_for(last_x + half(r.licon_size) + r.diff_encl_licon_end + grid::DIFF_EDGE_GAP));
+    let low_well = domain::plan(cell, &template, width).map_err(|(line, m)| fail(line, m))?;
+    let width = low_well.as_ref().map_or(width, |w| w.width);
     let mut shapes = Vec::new();
     let mut terminal_rects: Vec<(String, Rect)> = Vec::new();
     let licon_half = half(r.licon_size);
@@ -109,10 +112,12 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         // Gate contacts sit in one band between the strips (licon.14 keeps them off diffusion).
         let pad_lo = ndiff_top + r.poly_licon_diff_space + licon_half;
         let pad_hi = pdiff_bottom - r.poly_licon_diff_space - licon_half;
-        if pad_lo > pad_hi {
+        // p diffusion needs more room (licon.9): pull a row chosen too near it back down.
+        let pad_hi_p = pdiff_bottom - r.poly_licon_pdiff_space - licon_half;
+        if pad_lo > pad_hi_p {
             return Err(fail(strips[0].line, "no room for gate contacts between the n and p strips: narrow a device".into()));
         }
-        let pad_y = pad_row(pad_lo, pad_hi);
+        let pad_y = Some(pad_row(pad_lo, pad_hi)).filter(|&y| y <= pad_hi_p).unwrap_or_else(|| pad_row(pad_lo, pad_hi_p));
         let pad_half_h = licon_half + r.poly_encl_licon_end;
         // Diffusion-contact li1 must clear the gate-contact li1 band (li.3).
         let n_li_top = pad_y - pad_half_h - r.li_space;
@@ -199,17 +204,26 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
     }
 
     // Template frame: wells, implants, rails, boundary.
-    for &(y0, y1) in &template.nwells {
-        shapes.push(Shape { layer: Layer::Nwell, rect: Rect::new(-template.well_overhang, y0, width + template.well_overhang, y1), net: Some("VPB".into()) });
-    }
-    for &(layer, y0, y1) in &template.implants {
-        shapes.push(Shape { layer, rect: Rect::new(0, y0, width, y1), net: None });
+    if let Some(w) = &low_well {
+        shapes.extend(w.frame(&template));
+        terminal_rects.extend(w.taps.iter().map(|tap| (tap.net.clone(), tap.li())));
+    } else {
+        for &(y0, y1) in &template.nwells {
+            shapes.push(Shape { layer: Layer::Nwell, rect: Rect::new(-template.well_overhang, y0, width + template.well_overhang, y1), net: Some("VPB".into()) });
+        }
+        for &(layer, y0, y1) in &template.implants {
+            shapes.push(Shape { layer, rect: Rect::new(0, y0, width, y1), net: None });
+        }
     }
     let mut labels = Vec::new();
     for rail in &template.rails {
         let net = Some(rail.net.to_string());
         let hw = half(template.rail_width);
         shapes.push(Shape { layer: Layer::Met1, rect: Rect::new(0, rail.y - hw, width, rail.y + hw), net: net.clone() });
+        labels.push(Label { layer: Layer::Met1, text: rail.net.into(), x: half(template.site_width), y: rail.y });
+        if template.is_shared(rail) {
+            continue;
+        }
         let li = Rect::new(0, rail.y - template.li_rail_half, width, rail.y + template.li_rail_half);
         shapes.push(Shape { layer: Layer::Li1, rect: li, net: net.clone() });
         let mut x = half(template.site_width);
@@ -217,9 +231,14 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
             shapes.push(Shape { layer: Layer::Mcon, rect: around(x, rail.y, licon_half, licon_half), net: net.clone() });
             x += template.site_width;
         }
-        labels.push(Label { layer: Layer::Met1, text: rail.net.into(), x: half(template.site_width), y: rail.y });
     }
-    labels.push(Label { layer: Layer::Nwell, text: "VPB".into(), x: half(template.site_width), y: template.nwells[0].1 - template.well_overhang });
+    if low_well.is_none() {
+        labels.push(Label { layer: Layer::Nwell, text: "VPB".into(), x: half(template.site_width), y: template.nwells[0].1 - template.well_overhang });
+    }
+    if let Some(y) = template.vddl_y().filter(|_| terminal_rects.iter().any(|(n, _)| n == tech::VDDL_NET)) {
+        shapes.push(domain::vddl_strip(&template, width, y));
+        labels.push(Label { layer: Layer::Met2, text: tech::VDDL_NET.into(), x: half(template.site_width), y });
+    }
     labels.push(Label { layer: Layer::Pwell, text: "VNB".into(), x: half(template.site_width), y: 0 });
     shapes.push(Shape { layer: Layer::AreaidStandardc, rect: Rect::new(0, 0, width, template.height), net: None });
     shapes.push(Shape { layer: Layer::PrBoundary, rect: Rect::new(0, 0, width, template.height), net: None });
@@ -238,6 +257,18 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
     ys.sort_unstable();
     let mut terminals: BTreeMap<String, Vec<Terminal>> = BTreeMap::new();
     for (net, rect) in &terminal_rects {
+        // VDDL drops to its met2 strip and contacts beside the middle rail join it with
+        // a stub: neither is left to the routers.
+        if net == tech::VDDL_NET {
+            let y = template.vddl_y().ok_or_else(|| fail(1, format!("`{net}` needs the double-height template (`template double`)")))?;
+            shapes.extend(domain::via_drop(rect, &template.rails, template.rail_width, y).map_err(|m| fail(1, m))?);
+            continue;
+        }
+        let nearest = template.rails.iter().filter(|r| r.net == net).min_by_key(|r| (r.y - (rect.y0 + rect.y1) / 2).abs());
+        if let Some(rail) = nearest.filter(|r| template.is_shared(r)) {
+            shapes.extend(domain::rail_stub(rect, rail, template.li_rail_half));
+            continue;
+        }
         let rail = template.rails.iter().find(|rail| rail.net == net);
         if rail.is_some() && rect.x1 - rect.x0 == width {
             continue;
@@ -265,7 +296,13 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
             pins.push(rail.net.to_string());
         }
     }
-    pins.extend(["VPB".to_string(), "VNB".to_string()]);
+    if shapes.iter().any(|s| s.layer == Layer::Met2 && s.net.as_deref() == Some(tech::VDDL_NET)) && !pins.iter().any(|p| p == tech::VDDL_NET) {
+        pins.push(tech::VDDL_NET.to_string());
+    }
+    if low_well.is_none() {
+        pins.push("VPB".to_string());
+    }
+    pins.push("VNB".to_string());
     Ok(Layout { name: cell.name.clone(), template, width, shapes, labels, pins, xs, ys, terminals })
 }
 
@@ -336,7 +373,7 @@ impl Layout {
 
     /// The cell's signal pins: every pin but the supplies and the wells.
     pub fn signal_pins(&self) -> Vec<&str> {
-        let supplies: Vec<&str> = self.template.rails.iter().map(|r| r.net).chain(["VPB", "VNB"]).collect();
+        let supplies: Vec<&str> = self.template.rails.iter().map(|r| r.net).chain(["VPB", "VNB", tech::VDDL_NET]).collect();
         self.pins.iter().map(|p| p.as_str()).filter(|p| !supplies.contains(p)).collect()
     }
 

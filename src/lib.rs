@@ -4,6 +4,7 @@
 //! - [`tech`]: process layers, design rules and the cell template (the only place for numbers).
 //! - [`symbolic`]: the per-cell stick source format and its parser.
 //! - [`layout`]: turns a parsed symbolic cell plus routed wires into drawn rectangles.
+//! - [`domain`]: the low-supply (VDDL) well, tap and met2 drops of the double-height template.
 //! - [`route`]: the in-cell routers (Lee maze, track grid) behind one interface.
 //! - [`write`]: GDS, Magic .mag and LEF writers.
 //! - [`tool`]: running external tools (magic, netgen, klayout, ngspice) under a time limit.
@@ -17,6 +18,7 @@ pub mod tool;
 pub mod route;
 pub mod symbolic;
 pub mod layout;
+pub mod domain;
 pub mod write;
 pub mod build;
 pub mod routescript;

@@ -220,6 +220,8 @@ pub struct Rules {
     pub licon_gate_space: i64,
     /// licon.14: poly licon to diff spacing.
     pub poly_licon_diff_space: i64,
+    /// licon.9 with psd.5a: poly licon to p diffusion spacing (Magic's combined rule).
+    pub poly_licon_pdiff_space: i64,
     /// licon.15: npc enclosure of poly licon.
     pub npc_encl_licon: i64,
     /// li.1: li1 width.
@@ -261,6 +263,14 @@ pub struct Rules {
     pub met2_encl_via_end: i64,
     /// nsd.1 / psd.1 / hvtp.1 / lvtn.1: implant and threshold-layer width.
     pub implant_width: i64,
+    /// nwell.1: nwell width.
+    pub nwell_width: i64,
+    /// nwell.2a: spacing of nwells on different nets.
+    pub nwell_space: i64,
+    /// licon.7: tap enclosure of licon.
+    pub tap_encl_licon: i64,
+    /// nsd.5a / psd.5a: implant enclosure of tap.
+    pub implant_encl_tap: i64,
     /// Library rule (not a kit rule): nfet width at least 0.36 um.
     pub nfet_min_w: i64,
     /// Library rule: gate length at least 0.15 um.
@@ -285,6 +295,7 @@ pub const RULES: Rules = Rules {
     poly_encl_licon_end: 80,
     licon_gate_space: 55,
     poly_licon_diff_space: 190,
+    poly_licon_pdiff_space: 235,
     npc_encl_licon: 100,
     li_width: 170,
     li_space: 170,
@@ -306,6 +317,10 @@ pub const RULES: Rules = Rules {
     met2_encl_via: 55,
     met2_encl_via_end: 85,
     implant_width: 380,
+    nwell_width: 840,
+    nwell_space: 1270,
+    tap_encl_licon: 120,
+    implant_encl_tap: 125,
     nfet_min_w: 360,
     min_l: 150,
 };
@@ -446,6 +461,11 @@ impl Template {
     /// Smallest number of sites whose width is at least `w`.
     pub fn sites_for(&self, w: i64) -> i64 {
         (w + self.site_width - 1) / self.site_width
+    }
+    /// A rail inside the cell (the double-height middle rail), shared by two rows: it
+    /// gets no full-width li1 strip, so signals can cross it on li1.
+    pub fn is_shared(&self, rail: &Rail) -> bool {
+        rail.y > 0 && rail.y < self.height
     }
     /// Centre y of the VDDL met2 strip in the double-height template (inside the upper
     /// half, clear of the met1 rails).

@@ -1,7 +1,7 @@
 //! GDS writer: one structure per cell, 1 nm database units, fixed dates so a rebuild is
 //! byte-identical.
 use crate::layout::{around, Layout, Rect};
-use crate::tech::{GdsLayer, Layer};
+use crate::tech::{GdsLayer, Layer, VDDL_NET};
 use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
 
 /// Date stamped into every file (the GDS format requires one).
@@ -36,9 +36,10 @@ pub fn to_struct(layout: &Layout) -> GdsStruct {
         let is_pin = shape.net.as_ref().is_some_and(|n| layout.pins.contains(n));
         if let (true, Some(pin)) = (is_pin, shape.layer.pin()) {
             // Signal pins are li1; supply pins are the met1 rails (not their li1 strips).
-            let signal = shape.layer == Layer::Li1 && !layout.template.rails.iter().any(|r| Some(r.net) == shape.net.as_deref());
+            let signal = shape.layer == Layer::Li1 && shape.net.as_deref() != Some(VDDL_NET) && !layout.template.rails.iter().any(|r| Some(r.net) == shape.net.as_deref());
             let rail = shape.layer == Layer::Met1 && layout.template.rails.iter().any(|r| Some(r.net) == shape.net.as_deref());
-            if signal || rail {
+            let low_supply = shape.layer == Layer::Met2 && shape.net.as_deref() == Some(VDDL_NET);
+            if signal || rail || low_supply {
                 s.elems.push(boundary(pin, &shape.rect));
             }
         }

@@ -5,7 +5,7 @@
 //! cells' own mcon cuts) becomes OBS.
 use crate::layout::{Layout, Rect};
 use crate::symbolic::PinDirection;
-use crate::tech::{Layer, RailUse};
+use crate::tech::{self, Layer, RailUse, VDDL_NET};
 use lef21::*;
 use std::str::FromStr;
 
@@ -77,8 +77,17 @@ pub fn to_macro(layout: &Layout, directions: &[(String, PinDirection)]) -> LefMa
         pins.push(pin(rail.net, LefPinDirection::Inout, use_, "met1", rects, true));
     }
     let t = &layout.template;
-    let nwells: Vec<Rect> = t.nwells.iter().map(|&(y0, y1)| Rect::new(-t.well_overhang, y0, layout.width + t.well_overhang, y1)).collect();
-    pins.push(pin("VPB", LefPinDirection::Inout, LefPinUse::Power, "nwell", nwells, false));
+    let nwells: Vec<Rect> = layout.net_shapes(Layer::Nwell, "VPB").map(|s| s.rect).collect();
+    if !nwells.is_empty() {
+        pins.push(pin("VPB", LefPinDirection::Inout, LefPinUse::Power, "nwell", nwells, false));
+    }
+    // The low supply: its met2 strip (with the drops) and the well island it ties.
+    let low: Vec<Rect> = layout.net_shapes(Layer::Met2, VDDL_NET).map(|s| s.rect).collect();
+    if !low.is_empty() {
+        let mut p = pin(VDDL_NET, LefPinDirection::Inout, LefPinUse::Power, "met2", low, false);
+        p.ports[0].layers.insert(0, layer_geometries("nwell", &layout.net_shapes(Layer::Nwell, VDDL_NET).map(|s| s.rect).collect::<Vec<_>>()));
+        pins.push(p);
+    }
     let pwell = t.implants.iter().filter(|(l, _, _)| *l == Layer::Nsdm).map(|&(_, y0, y1)| Rect::new(0, y0.max(0), layout.width, y1.min(t.height))).collect();
     pins.push(pin("VNB", LefPinDirection::Inout, LefPinUse::Ground, "pwell", pwell, false));
     pins.sort_by(|a, b| a.name.cmp(&b.name));
@@ -133,6 +142,8 @@ pub fn to_macro(layout: &Layout, directions: &[(String, PinDirection)]) -> LefMa
 /// LEF text of a library of macros. lef21 writes `MACRO name ;`, which OpenROAD and lef21
 /// itself reject, so the stray `;` is removed.
 pub fn to_string(macros: Vec<LefMacro>) -> anyhow::Result<String> {
+    let dbl = tech::double_height();
+    let sites: Vec<tech::Template> = macros.iter().any(|m| m.site.as_deref() == Some(dbl.site)).then_some(dbl).into_iter().collect();
     let lib = LefLibrary {
         macros,
         version: Some(LefDecimal::from_str("5.7")?),
@@ -141,6 +152,7 @@ pub fn to_string(macros: Vec<LefMacro>) -> anyhow::Result<String> {
         ..Default::default()
     };
     let text = lib.to_string().map_err(|e| anyhow::anyhow!("LEF write failed: {e}"))?;
+    let text = with_own_sites(&text, &sites);
     Ok(text
         .lines()
         .map(|l| match l.trim().strip_prefix("MACRO ") {
@@ -150,4 +162,21 @@ pub fn to_string(macros: Vec<LefMacro>) -> anyhow::Result<String> {
         .collect::<Vec<_>>()
         .join("\n")
         + "\n")
+}
+
+/// Put the SITE definitions of our own templates (the kit's tech LEF defines only
+/// `unithd` and `unithddbl`) after the header, before the first MACRO, so a placer reading
+/// the cell LEF knows the site. Written here because lef21 ends the SITE line with `;`.
+fn with_own_sites(text: &str, sites: &[tech::Template]) -> String {
+    if sites.is_empty() {
+        return text.to_string();
+    }
+    let defs: String = sites
+        .iter()
+        .map(|t| format!("SITE {}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {} BY {} ;\nEND {}\n", t.site, um(t.site_width), um(t.height), t.site))
+        .collect();
+    match text.find("MACRO ") {
+        Some(at) => format!("{}{}{}", &text[..at], defs, &text[at..]),
+        None => format!("{text}{defs}"),
+    }
 }
