@@ -11,6 +11,7 @@
 //! - [`signoff`]: DRC, extraction, LVS and XOR runners that parse tool output.
 //! - [`charz`]: ngspice characterization and Liberty writing.
 //! - [`grade`]: the lab grader.
+//! - [`crossing`]: level-shifter swing and contention checks across corners and VDDL.
 //! - [`views`]: a cell's timing views (Liberty per corner, Verilog checks) and datasheet.
 pub mod charz;
 pub mod tech;
@@ -25,3 +26,4 @@ pub mod routescript;
 pub mod signoff;
 pub mod grade;
 pub mod views;
+pub mod crossing;

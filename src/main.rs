@@ -33,6 +33,8 @@ enum Command {
     Grade(gatelabs::grade::GradeArgs),
     /// Build, extract (with parasitic C) and characterize cells with ngspice; one Liberty file per corner.
     Characterize(gatelabs::views::library::CharacterizeArgs),
+    /// Level shifters: flip both ways, swing and static current over corners and VDDL (extracted R+C).
+    Crossing(gatelabs::crossing::CrossingArgs),
     /// Write cells/<cell>/<cell>.md and .png from the characterized libraries.
     Datasheet(gatelabs::views::datasheet::DatasheetArgs),
 }
@@ -52,6 +54,7 @@ fn main() -> ExitCode {
         Command::Grade(args) => gatelabs::grade::run(&args),
         Command::Characterize(args) => gatelabs::views::library::run_command(&args),
         Command::Datasheet(args) => gatelabs::views::datasheet::run_command(&args),
+        Command::Crossing(args) => gatelabs::crossing::run_command(&args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,0 +1,369 @@
+//! Domain-crossing checks of a level shifter on its extracted netlist (with parasitics):
+//! at every process, temperature and low-supply voltage of a sweep, the input steps up
+//! from 0 to VDDL and back; the output must flip both ways within the hold time, swing
+//! to at least 90 % of VDDH high and at most 10 % low, and the supplies' static current
+//! after each flip is reported. A shifter whose pull-down cannot overpower its
+//! cross-coupled loads never flips and fails here.
+//!
+//! One ngspice session per process (models loaded once), processes in parallel.
+use crate::charz::corner::{Corner, Process};
+use crate::charz::deck::{model_includes, SPICEINIT};
+use anyhow::{bail, Context, Result};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::time::Duration;
+
+/// Fraction of VDDH the output must reach high, and stay under low.
+pub const SWING_HIGH: f64 = 0.9;
+pub const SWING_LOW: f64 = 0.1;
+
+/// What to sweep and how the cell is driven.
+#[derive(Debug, Clone)]
+pub struct Sweep {
+    pub processes: Vec<Process>,
+    pub temperatures_c: Vec<f64>,
+    pub low_volts: Vec<f64>,
+    pub high_volts: f64,
+    /// Input held at each level this long (ns); a flip must finish inside it.
+    pub hold_ns: f64,
+    pub load_ff: f64,
+}
+
+impl Sweep {
+    /// The issue's sweep: ss/tt/ff at -40/27/125 C with VDDL 1.0..1.8 V into VDDH 1.8 V.
+    pub fn full() -> Sweep {
+        Sweep {
+            processes: vec![Process::Ss, Process::Tt, Process::Ff],
+            temperatures_c: crate::charz::corner::TEMPERATURES_C.to_vec(),
+            low_volts: vec![1.0, 1.2, 1.4, 1.6, 1.8],
+            high_volts: 1.8,
+            hold_ns: 30.0,
+            load_ff: 5.0,
+        }
+    }
+}
+
+/// The shifter's pins: which extracted-netlist pin plays which role.
+#[derive(Debug, Clone)]
+pub struct ShifterPins {
+    pub input: String,
+    pub output: String,
+    pub low_supply: String,
+    pub high_supply: String,
+}
+
+impl Default for ShifterPins {
+    fn default() -> Self {
+        ShifterPins { input: "A".into(), output: "X".into(), low_supply: crate::tech::VDDL_NET.into(), high_supply: "VPWR".into() }
+    }
+}
+
+/// One point of the sweep.
+#[derive(Debug, Clone, PartialEq, serde::Serialize)]
+pub struct FlipPoint {
+    pub process: &'static str,
+    pub temperature_c: f64,
+    pub low_volts: f64,
+    /// Input 50 % to output 90 % VDDH (rising) and 10 % (falling), ps; None: no flip.
+    pub rise_ps: Option<f64>,
+    pub fall_ps: Option<f64>,
+    /// Output at the end of the high and the low hold, V.
+    pub out_high: Option<f64>,
+    pub out_low: Option<f64>,
+    /// Largest static current drawn from VDDH and VDDL at the end of either hold, nA.
+    pub static_high_na: Option<f64>,
+    pub static_low_na: Option<f64>,
+}
+
+impl FlipPoint {
+    /// Problems at this point, empty when it flips both ways with full swing.
+    pub fn problems(&self, high_volts: f64) -> Vec<String> {
+        let mut p = Vec::new();
+        if self.rise_ps.is_none() {
+            p.push("output never rose to 90 % VDDH".to_string());
+        }
+        if self.fall_ps.is_none() {
+            p.push("output never fell to 10 % VDDH".to_string());
+        }
+        match self.out_high {
+            Some(v) if v >= SWING_HIGH * high_volts => {}
+            v => p.push(format!("high level {v:?} V below {SWING_HIGH} x VDDH")),
+        }
+        match self.out_low {
+            Some(v) if v <= SWING_LOW * high_volts => {}
+            v => p.push(format!("low level {v:?} V above {SWING_LOW} x VDDH")),
+        }
+        p
+    }
+
+    pub fn name(&self) -> String {
+        format!("{} {:>4} C VDDL {:.1} V", self.process, self.temperature_c, self.low_volts)
+    }
+}
+
+/// Every point of a sweep.
+#[derive(Debug, Clone, serde::Serialize)]
+pub struct FlipReport {
+    pub high_volts: f64,
+    pub points: Vec<FlipPoint>,
+}
+
+fn worst<F: Fn(&FlipPoint) -> Option<f64>>(points: &[FlipPoint], f: F) -> Option<(f64, &FlipPoint)> {
+    points.iter().filter_map(|p| f(p).map(|v| (v, p))).max_by(|a, b| a.0.total_cmp(&b.0))
+}
+
+impl FlipReport {
+    pub fn failures(&self) -> Vec<String> {
+        self.points.iter().flat_map(|p| p.problems(self.high_volts).into_iter().map(move |m| format!("{}: {m}", p.name()))).collect()
+    }
+    pub fn passed(&self) -> bool {
+        !self.points.is_empty() && self.failures().is_empty()
+    }
+    /// Slowest flip (either way) and where, ps.
+    pub fn worst_flip(&self) -> Option<(f64, &FlipPoint)> {
+        worst(&self.points, |p| match (p.rise_ps, p.fall_ps) {
+            (Some(r), Some(f)) => Some(r.max(f)),
+            _ => None,
+        })
+    }
+    /// Largest static current from either supply and where, nA.
+    pub fn worst_static(&self) -> Option<(f64, &FlipPoint)> {
+        worst(&self.points, |p| match (p.static_high_na, p.static_low_na) {
+            (Some(h), Some(l)) => Some(h.max(l)),
+            _ => None,
+        })
+    }
+
+    pub fn summary(&self) -> String {
+        let mut s = String::new();
+        let fails = self.failures();
+        let _ = writeln!(s, "{} points, {}", self.points.len(), if fails.is_empty() { "all flip both ways with full swing".to_string() } else { format!("{} problems", fails.len()) });
+        if let Some((t, p)) = self.worst_flip() {
+            let _ = writeln!(s, "worst flip {:.0} ps at {}", t, p.name());
+        }
+        if let Some((i, p)) = self.worst_static() {
+            let _ = writeln!(s, "worst static current {:.2} nA at {}", i, p.name());
+        }
+        for f in fails.iter().take(10) {
+            let _ = writeln!(s, "  {f}");
+        }
+        s
+    }
+
+    /// A markdown table, one row per point.
+    pub fn table(&self) -> String {
+        let mut s = String::from("| process | T (C) | VDDL (V) | rise (ps) | fall (ps) | X high (V) | X low (V) | static VDDH (nA) | static VDDL (nA) |\n|---|---|---|---|---|---|---|---|---|\n");
+        let f = |v: Option<f64>, d: usize| v.map_or("none".to_string(), |v| format!("{v:.d$}"));
+        for p in &self.points {
+            let _ = writeln!(
+                s,
+                "| {} | {} | {:.1} | {} | {} | {} | {} | {} | {} |",
+                p.process, p.temperature_c, p.low_volts, f(p.rise_ps, 0), f(p.fall_ps, 0), f(p.out_high, 3), f(p.out_low, 3), f(p.static_high_na, 2), f(p.static_low_na, 2)
+            );
+        }
+        s
+    }
+}
+
+/// The `.subckt` pin list of `top` in a SPICE netlist.
+fn subckt_pins(text: &str, top: &str) -> Option<Vec<String>> {
+    let mut lines = text.lines().map(str::trim);
+    let head = lines.find(|l| {
+        let mut w = l.split_whitespace();
+        w.next().is_some_and(|k| k.eq_ignore_ascii_case(".subckt")) && w.next() == Some(top)
+    })?;
+    let mut pins: Vec<String> = head.split_whitespace().skip(2).map(String::from).collect();
+    for l in lines.by_ref() {
+        match l.strip_prefix('+') {
+            Some(rest) => pins.extend(rest.split_whitespace().map(String::from)),
+            None => break,
+        }
+    }
+    Some(pins)
+}
+
+fn measure_tag(p: Process, t: f64, v: f64) -> String {
+    format!("{}_{}_{}", p.name(), if t < 0.0 { format!("n{}", -t as i64) } else { format!("{}", t as i64) }, (v * 10.0).round() as i64)
+}
+
+/// The ngspice deck of one process: every temperature and VDDL in one session.
+fn deck(netlist: &Path, top: &str, pins: &[String], roles: &ShifterPins, sweep: &Sweep, process: Process) -> Result<String> {
+    let mut d = format!("* level-shifter flip check of {top}, process {}\n", process.name());
+    d += ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n";
+    for f in model_includes(&Corner::new(process, 27.0)) {
+        let _ = writeln!(d, ".include \"{}\"", f.display());
+    }
+    let _ = writeln!(d, ".include \"{}\"", netlist.display());
+    let mut nodes = Vec::new();
+    for p in pins {
+        nodes.push(match p.as_str() {
+            p if p == roles.input => "a",
+            p if p == roles.output => "x",
+            p if p == roles.low_supply => "vl",
+            p if p == roles.high_supply || p == "VPB" => "vh",
+            "VGND" | "VNB" => "0",
+            other => bail!("{}: pin `{other}` of {top} has no role in the shifter test bench", netlist.display()),
+        });
+    }
+    let (hold, edge) = (sweep.hold_ns, 0.02);
+    let _ = writeln!(d, "VH vh 0 {}", sweep.high_volts);
+    let _ = writeln!(d, "VL vl 0 1.0\nVA a 0 PULSE(0 1.0 1n {edge}n {edge}n {hold}n {}n)", 2.0 * hold);
+    let _ = writeln!(d, "X1 {} {top}\nCL x 0 {}f", nodes.join(" "), sweep.load_ff);
+    d += ".control\nset noaskquit\n";
+    let stop = 1.0 + 2.0 * hold;
+    let vh = sweep.high_volts;
+    for &t in &sweep.temperatures_c {
+        for &v in &sweep.low_volts {
+            let tag = measure_tag(process, t, v);
+            let _ = writeln!(d, "option temp={t}\nalter VL dc={v}\nalter @VA[pulse] = [ 0 {v} 1n {edge}n {edge}n {hold}n {}n ]", 2.0 * hold);
+            let _ = writeln!(d, "tran 10p {stop}n");
+            let _ = writeln!(d, "meas tran r_{tag} TRIG v(a) VAL={} RISE=1 TARG v(x) VAL={} RISE=1", v / 2.0, SWING_HIGH * vh);
+            let _ = writeln!(d, "meas tran f_{tag} TRIG v(a) VAL={} FALL=1 TARG v(x) VAL={} FALL=1", v / 2.0, SWING_LOW * vh);
+            let (hi_end, lo_end) = (1.0 + hold, stop);
+            let _ = writeln!(d, "meas tran xh_{tag} FIND v(x) AT={hi_end}n\nmeas tran xl_{tag} FIND v(x) AT={lo_end}n");
+            for (src, name) in [("VH", "ih"), ("VL", "il")] {
+                let _ = writeln!(d, "meas tran {name}h_{tag} AVG i({src}) FROM={}n TO={hi_end}n", hi_end - 1.0);
+                let _ = writeln!(d, "meas tran {name}l_{tag} AVG i({src}) FROM={}n TO={lo_end}n", lo_end - 1.0);
+            }
+        }
+    }
+    d += ".endc\n.end\n";
+    Ok(d)
+}
+
+/// Parse `name = value` measure lines of ngspice's output.
+fn measures(text: &str) -> std::collections::BTreeMap<String, f64> {
+    text.lines()
+        .filter_map(|l| {
+            let (name, rest) = l.split_once('=')?;
+            let name = name.trim();
+            if name.contains(' ') || name.is_empty() {
+                return None;
+            }
+            let value: f64 = rest.split_whitespace().next()?.parse().ok()?;
+            Some((name.to_lowercase(), value))
+        })
+        .collect()
+}
+
+/// Run the sweep on `netlist` (an extracted netlist holding `.subckt top`), writing decks
+/// and logs under `dir`.
+pub fn check_shifter(netlist: &Path, top: &str, roles: &ShifterPins, sweep: &Sweep, dir: &Path) -> Result<FlipReport> {
+    use rayon::prelude::*;
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
+    let pins = subckt_pins(&text, top).with_context(|| format!("{}: no `.subckt {top}`", netlist.display()))?;
+    std::fs::create_dir_all(dir)?;
+    std::fs::write(dir.join(".spiceinit"), SPICEINIT)?;
+    let netlist = std::fs::canonicalize(netlist)?;
+    let per_process: Vec<Result<Vec<FlipPoint>>> = sweep
+        .processes
+        .par_iter()
+        .map(|&process| {
+            let file: PathBuf = dir.join(format!("flip_{}.spice", process.name()));
+            std::fs::write(&file, deck(&netlist, top, &pins, roles, sweep, process)?)?;
+            let limit = Duration::from_secs(60 + 20 * (sweep.temperatures_c.len() * sweep.low_volts.len()) as u64);
+            let run = crate::tool::run("ngspice", &["-b", file.file_name().unwrap().to_str().unwrap()], dir, limit)?;
+            std::fs::write(dir.join(format!("flip_{}.log", process.name())), run.text())?;
+            if run.timed_out {
+                bail!("ngspice timed out on {}", file.display());
+            }
+            let m = measures(&run.stdout);
+            if m.is_empty() {
+                bail!("ngspice gave no measurements for {} (see {}):\n{}", file.display(), dir.join(format!("flip_{}.log", process.name())).display(), run.stderr.lines().take(5).collect::<Vec<_>>().join("\n"));
+            }
+            let mut points = Vec::new();
+            for &t in &sweep.temperatures_c {
+                for &v in &sweep.low_volts {
+                    let tag = measure_tag(process, t, v);
+                    let get = |k: &str| m.get(&format!("{k}_{tag}")).copied();
+                    // Supply current flows out of the source's + node: negative i() is drawn current.
+                    let drawn = |a: Option<f64>, b: Option<f64>| Some((-a?).max(-b?) * 1e9);
+                    points.push(FlipPoint {
+                        process: process.name(),
+                        temperature_c: t,
+                        low_volts: v,
+                        rise_ps: get("r").filter(|x| *x > 0.0).map(|x| x * 1e12),
+                        fall_ps: get("f").filter(|x| *x > 0.0).map(|x| x * 1e12),
+                        out_high: get("xh"),
+                        out_low: get("xl"),
+                        static_high_na: drawn(get("ihh"), get("ihl")),
+                        static_low_na: drawn(get("ilh"), get("ill")),
+                    });
+                }
+            }
+            Ok(points)
+        })
+        .collect();
+    let mut points = Vec::new();
+    for r in per_process {
+        points.extend(r?);
+    }
+    Ok(FlipReport { high_volts: sweep.high_volts, points })
+}
+
+/// `gatelabs crossing`: build, extract (R and C) and sweep level-shifter cells.
+#[derive(Debug, clap::Args)]
+pub struct CrossingArgs {
+    /// Cell folders (cells/<cell>)
+    pub cells: Vec<PathBuf>,
+    #[arg(long, default_value = "build/crossing")]
+    pub out: PathBuf,
+}
+
+/// Build `cell_dir`'s views, extract them with parasitics and run the full sweep.
+pub fn check_cell(cell_dir: &Path, out: &Path) -> Result<FlipReport> {
+    let src = crate::build::CellSources::new(cell_dir);
+    let dir = out.join(&src.short_name);
+    src.build()?.write_views(&src.short_name, &dir)?;
+    let top = format!("gatelabs__{}", src.short_name);
+    let ex = crate::signoff::extract(&dir.join(format!("{}.gds", src.short_name)), &top, &dir.join("extract"), Duration::from_secs(180))?;
+    check_shifter(&ex.rc_spice, &top, &ShifterPins::default(), &Sweep::full(), &dir.join("sim"))
+}
+
+pub fn run_command(args: &CrossingArgs) -> Result<()> {
+    let mut failed = Vec::new();
+    for cell in &args.cells {
+        let name = cell.file_name().unwrap_or_default().to_string_lossy().into_owned();
+        let t = std::time::Instant::now();
+        let report = check_cell(cell, &args.out)?;
+        println!("{name}: {} ({:.0} s)\n{}", if report.passed() { "PASS" } else { "FAIL" }, t.elapsed().as_secs_f64(), report.summary());
+        std::fs::write(args.out.join(&name).join("flip.md"), report.table())?;
+        if !report.passed() {
+            failed.push(name);
+        }
+    }
+    if failed.is_empty() {
+        Ok(())
+    } else {
+        bail!("flip check failed for: {}", failed.join(", "))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(rise: Option<f64>, high: f64) -> FlipPoint {
+        FlipPoint { process: "ss", temperature_c: -40.0, low_volts: 1.0, rise_ps: rise, fall_ps: Some(10.0), out_high: Some(high), out_low: Some(0.01), static_high_na: Some(1.0), static_low_na: Some(0.5) }
+    }
+
+    #[test]
+    fn a_missing_flip_or_a_weak_level_fails() {
+        assert!(point(Some(100.0), 1.8).problems(1.8).is_empty());
+        assert!(point(None, 1.8).problems(1.8)[0].contains("never rose"));
+        assert!(point(Some(100.0), 1.5).problems(1.8)[0].contains("high level"));
+        let r = FlipReport { high_volts: 1.8, points: vec![point(Some(100.0), 1.8), point(Some(300.0), 1.8)] };
+        assert!(r.passed());
+        assert_eq!(r.worst_flip().unwrap().0, 300.0);
+        assert!(!FlipReport { high_volts: 1.8, points: vec![] }.passed());
+    }
+
+    #[test]
+    fn measures_and_pins_are_read() {
+        let m = measures("r_ss_n40_10          =  5.502119e-09 targ=  6.5e-09 trig=  1.0e-09\nError: measure  f_ss_n40_10  trig(TARG) : out of interval\n");
+        assert_eq!(m.len(), 1);
+        assert!((m["r_ss_n40_10"] - 5.502119e-9).abs() < 1e-15);
+        let pins = subckt_pins("* x\n.subckt gatelabs__lsup_1 VGND VPWR\n+ VDDL A X\nX0 a b c d m\n", "gatelabs__lsup_1").unwrap();
+        assert_eq!(pins, ["VGND", "VPWR", "VDDL", "A", "X"]);
+    }
+}
