@@ -245,6 +245,7 @@ pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> 
             output_node(pin)
         } else if pin.eq_ignore_ascii_case(&spec.supplies.power)
             || pin.eq_ignore_ascii_case(&spec.supplies.nwell)
+            || spec.supplies.low_power.as_deref().is_some_and(|l| pin.eq_ignore_ascii_case(l))
         {
             "vpwr".into()
         } else if pin.eq_ignore_ascii_case(&spec.supplies.ground)

@@ -159,6 +159,12 @@ pub fn library_text_with(
     for (name, volts) in [("VPWR", vdd), ("VGND", 0.0), ("VPB", vdd), ("VNB", 0.0)] {
         writeln!(t, "    voltage_map (\"{name}\", {});", number(volts))?;
     }
+    let mut low: Vec<&str> = cells.iter().filter_map(|c| c.cell.supplies.low_power.as_deref()).collect();
+    low.sort();
+    low.dedup();
+    for name in low {
+        writeln!(t, "    voltage_map (\"{name}\", {});", number(vdd))?;
+    }
     let mut sizes: Vec<(usize, usize)> = cells
         .iter()
         .map(|c| (c.grid.slews_ns.len(), c.grid.loads_pf.len()))
@@ -252,23 +258,37 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
     for l in &c.leakage {
         writeln!(t, "        leakage_power () {{\n            value : {};\n            when : \"{}\";\n        }}", number(l.power_nw), state_condition(&l.state))?;
     }
+    // A level shifter (kit attributes): inputs in the low domain, outputs on the main rail.
+    if let Some(l) = &s.low_power {
+        writeln!(t, "        is_level_shifter : true;\n        level_shifter_type : \"LH\";")?;
+        writeln!(t, "        pg_pin (\"{l}\") {{\n            pg_type : \"primary_power\";\n            voltage_name : \"{l}\";\n        }}")?;
+    }
     for (pin, pg_type, bias) in [
         (&s.power, "primary_power", Some(&s.nwell)),
         (&s.ground, "primary_ground", Some(&s.pwell)),
         (&s.nwell, "nwell", None),
         (&s.pwell, "pwell", None),
     ] {
+        if s.nwell_tied && pin == &s.nwell {
+            continue;
+        }
         writeln!(t, "        pg_pin (\"{pin}\") {{\n            pg_type : \"{pg_type}\";\n            voltage_name : \"{pin}\";")?;
         match bias {
-            Some(b) => writeln!(t, "            related_bias_pin : \"{b}\";")?,
+            Some(b) if !(s.nwell_tied && b == &s.nwell) => writeln!(t, "            related_bias_pin : \"{b}\";")?,
+            Some(_) => {}
             None => writeln!(t, "            physical_connection : \"device_layer\";")?,
+        }
+        if s.low_power.is_some() && pin == &s.power {
+            writeln!(t, "            std_cell_main_rail : true;")?;
         }
         writeln!(t, "        }}")?;
     }
-    let related = format!(
-        "            related_power_pin : \"{}\";\n            related_ground_pin : \"{}\";",
-        s.power, s.ground
-    );
+    let related_to = |power: &str| format!("            related_power_pin : \"{power}\";\n            related_ground_pin : \"{}\";", s.ground);
+    let related = related_to(&s.power);
+    let input_related = match &s.low_power {
+        Some(l) => format!("{}\n            input_signal_level : \"{l}\";\n            level_shifter_data_pin : true;", related_to(l)),
+        None => related.clone(),
+    };
     for cap in &c.input_caps {
         writeln!(
             t,
@@ -284,7 +304,7 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         )?;
         writeln!(
             t,
-            "            max_transition : {};\n{related}\n        }}",
+            "            max_transition : {};\n{input_related}\n        }}",
             number(SLEW_RANGE_NS.1)
         )?;
     }
@@ -325,9 +345,10 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
             "            max_capacitance : {};",
             number(*c.grid.loads_pf.last().expect("grid has loads"))
         )?;
+        let low_down = s.low_power.as_ref().map_or(String::new(), |l| format!("!{l} + "));
         writeln!(
             t,
-            "            power_down_function : \"(!{} + {})\";\n{related}",
+            "            power_down_function : \"({low_down}!{} + {})\";\n{related}",
             s.power, s.ground
         )?;
         for arc in c.arcs.iter().filter(|a| a.output == out.name) {

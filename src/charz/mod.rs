@@ -49,6 +49,24 @@ pub struct SupplyPins {
     pub ground: String,
     pub nwell: String,
     pub pwell: String,
+    /// The low supply of a level shifter (its inputs' domain); characterized at the
+    /// corner's supply voltage, as the kit does for LOWLVPWR.
+    #[serde(default)]
+    pub low_power: Option<String>,
+    /// The cell taps its nwell to `power` inside (no separate nwell pin).
+    #[serde(default)]
+    pub nwell_tied: bool,
+}
+
+impl SupplyPins {
+    /// The supplies of a cell whose subckt has `pins`: the default names, plus the low
+    /// supply when the cell has one, and no nwell pin when the cell ties its own.
+    pub fn for_pins(pins: &[String]) -> SupplyPins {
+        let mut s = SupplyPins::default();
+        s.low_power = pins.iter().find(|p| p.as_str() == crate::tech::VDDL_NET).cloned();
+        s.nwell_tied = !pins.iter().any(|p| *p == s.nwell);
+        s
+    }
 }
 
 impl Default for SupplyPins {
@@ -58,6 +76,8 @@ impl Default for SupplyPins {
             ground: "VGND".into(),
             nwell: "VPB".into(),
             pwell: "VNB".into(),
+            low_power: None,
+            nwell_tied: false,
         }
     }
 }

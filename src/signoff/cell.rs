@@ -1,7 +1,7 @@
 //! The full sign-off of one library cell: DRC in both decks between kit taps and in an
 //! abutment array, extraction, LVS against the hand-written CDL, and XOR uniqueness
 //! against the kit. Every stage's time is kept so slow stages show up in CI logs.
-use super::{abutment_array, extract, klayout_drc, lvs, magic_drc, tap_wrap, xor_against_kit, DrcReport, LvsReport, XorReport};
+use super::{abutment_array, beside_kit_rows, extract, klayout_drc, lvs, magic_drc, tap_wrap, xor_against_kit, DrcReport, LvsReport, XorReport};
 use serde::Serialize;
 use std::path::{Path, PathBuf};
 use std::time::{Duration, Instant};
@@ -49,10 +49,20 @@ pub fn sign_off(gds: &Path, top: &str, cdl: &Path, out: &Path) -> super::Result<
     let mut stage_seconds = Vec::new();
     let mut timed = |name: &str, start: Instant| stage_seconds.push((name.to_string(), start.elapsed().as_secs_f64()));
     let mut drc = Vec::new();
-    for (placement, file) in [("between taps", "tapwrap.gds"), ("abutment array", "array.gds")] {
+    let mut placements = vec![("between taps", "tapwrap.gds"), ("abutment array", "array.gds")];
+    for i in 0.. {
+        let Some(&(placement, file)) = placements.get(i) else { break };
         let t = Instant::now();
         let placed_gds = out.join(file);
-        let placed = if file == "tapwrap.gds" { tap_wrap(gds, top, &placed_gds, LIMIT)? } else { abutment_array(gds, top, &placed_gds, LIMIT)? };
+        let placed = match file {
+            "tapwrap.gds" => tap_wrap(gds, top, &placed_gds, LIMIT)?,
+            "array.gds" => abutment_array(gds, top, &placed_gds, LIMIT)?,
+            _ => beside_kit_rows(gds, top, &placed_gds, LIMIT)?,
+        };
+        // A multi-height cell's top and bottom edges also meet single-height kit rows.
+        if placed.kit_rows > 1 && i == 0 {
+            placements.push(("beside kit rows", "kitrows.gds"));
+        }
         let dir = out.join(file.trim_end_matches(".gds"));
         drc.push((format!("Magic, {placement}"), magic_drc(&placed.gds, &placed.top, &dir, LIMIT)?));
         drc.push((format!("KLayout, {placement}"), klayout_drc(&placed.gds, &placed.top, &dir, LIMIT)?));

@@ -27,7 +27,7 @@ pub use gds_edit::{edit_gds, Edit, EditCount};
 pub use klayout_drc::klayout_drc;
 pub use lvs::{lvs, LvsReport};
 pub use magic_drc::magic_drc;
-pub use place::{abutment_array, tap_wrap, Placement};
+pub use place::{abutment_array, beside_kit_rows, tap_wrap, Placement};
 pub use render::render_png;
 pub use xor::{xor_against_kit, XorReport};
 

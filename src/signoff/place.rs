@@ -40,6 +40,12 @@ pub fn abutment_array(gds: &Path, top: &str, out_gds: &Path, limit: Duration) ->
     place("array", gds, top, out_gds, limit)
 }
 
+/// tap | CELL | tap with a row of kit cells (and fills) below and above, each sharing
+/// the cell's outer rail; written to `out_gds`.
+pub fn beside_kit_rows(gds: &Path, top: &str, out_gds: &Path, limit: Duration) -> Result<Placement> {
+    place("kitrows", gds, top, out_gds, limit)
+}
+
 fn place(mode: &str, gds: &Path, top: &str, out_gds: &Path, limit: Duration) -> Result<Placement> {
     let start = Instant::now();
     let gds = gds_with_cell(gds, top)?;

@@ -109,6 +109,8 @@ pub struct PreparedCell {
     pub complement_netlist: Option<PathBuf>,
     pub width_um: f64,
     pub height_um: f64,
+    /// Supply pins, from the extracted subckt (a level shifter's VDDL among them).
+    pub supplies: SupplyPins,
     /// Seconds spent building and extracting.
     pub seconds: f64,
 }
@@ -216,7 +218,7 @@ impl PreparedCell {
                 })
                 .collect(),
             netlist,
-            supplies: SupplyPins::default(),
+            supplies: self.supplies.clone(),
             area: self.area_um2(),
         })
     }
@@ -243,7 +245,7 @@ impl PreparedCell {
                 })
                 .collect(),
             netlist: self.charz_netlist.clone(),
-            supplies: SupplyPins::default(),
+            supplies: self.supplies.clone(),
             area: self.area_um2(),
         }
     }
@@ -269,10 +271,12 @@ pub fn prepare(view: CellView, build_root: &Path) -> Result<PreparedCell> {
         EXTRACT_LIMIT,
     )
     .with_context(|| format!("extracting {}", view.short))?;
+    let supplies = SupplyPins::for_pins(&ext.pins);
     let mut cell = PreparedCell {
         view,
         gds,
         lef,
+        supplies,
         charz_netlist: ext.pex_spice.clone(),
         pex_spice: ext.pex_spice,
         complement_netlist: None,
@@ -324,9 +328,11 @@ pub fn canonical_netlist(text: &str, name: &str) -> Result<String> {
 
 /// `SIZE w BY h` of the first macro in LEF text, um.
 pub fn lef_size(lef: &str) -> Option<(f64, f64)> {
+    // After the MACRO line: a SITE definition before it has a SIZE of its own.
     let line = lef
         .lines()
         .map(str::trim)
+        .skip_while(|l| !l.starts_with("MACRO "))
         .find(|l| l.starts_with("SIZE "))?;
     let words: Vec<&str> = line.trim_end_matches(';').split_whitespace().collect();
     Some((words.get(1)?.parse().ok()?, words.get(3)?.parse().ok()?))
@@ -351,4 +357,15 @@ pub fn cells_with_lef(cells_root: &Path) -> Vec<PathBuf> {
         .unwrap_or_default();
     dirs.sort();
     dirs
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_macro_size_is_read_past_a_site_definition() {
+        let lef = "SITE s\n  SIZE 0.460 BY 5.440 ;\nEND s\nMACRO m\n    SIZE 7.360 BY 5.440 ;\n";
+        assert_eq!(lef_size(lef), Some((7.36, 5.44)));
+    }
 }

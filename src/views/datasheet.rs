@@ -502,6 +502,7 @@ fn one(dir: &Path, args: &DatasheetArgs) -> Result<()> {
             view,
             width_um,
             height_um,
+            supplies: crate::charz::SupplyPins::default(),
             seconds: 0.0,
         };
         println!("wrote {}", write(&cell, &args.lib)?.display());

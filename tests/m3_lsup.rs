@@ -1,0 +1,98 @@
+//! M3 end to end on lsup_1 (double height, VDDL on met2): sign-off in every placement
+//! (between taps, abutment array, beside single-height kit rows), LVS with VDDL a net of
+//! its own, the flip/swing sweep on the extracted R+C netlist, and damaged copies that
+//! each of those checks must fail.
+use gatelabs::build::CellSources;
+use gatelabs::crossing;
+use gatelabs::signoff::{self, Edit, Rect};
+use gatelabs::tech::Layer;
+use std::path::{Path, PathBuf};
+use std::time::Duration;
+
+const LIMIT: Duration = Duration::from_secs(180);
+const TOP: &str = "gatelabs__lsup_1";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn out_dir(name: &str) -> PathBuf {
+    let d = root().join("build/test/m3").join(name);
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+fn built(name: &str) -> PathBuf {
+    let dir = out_dir(name);
+    CellSources::new(&root().join("cells/lsup_1")).build().unwrap().write_views("lsup_1", &dir).unwrap();
+    dir.join("lsup_1.gds")
+}
+
+#[test]
+fn lsup_1_signs_off_in_every_placement_with_vddl_its_own_net() {
+    let gds = built("signoff");
+    let cdl = root().join("cells/lsup_1/lsup_1.cdl");
+    let report = signoff::cell::sign_off(&gds, TOP, &cdl, &gds.with_file_name("signoff")).unwrap();
+    println!("{}", report.summary());
+    assert!(report.passed(), "{}", report.summary());
+    let placements: Vec<&str> = report.drc.iter().map(|(p, _)| p.as_str()).collect();
+    assert_eq!(placements.len(), 6, "{placements:?}");
+    assert!(placements.iter().any(|p| p.contains("beside kit rows")));
+    // The same layout against a reference whose input inverter runs on VPWR must not match:
+    // LVS tells VDDL from VPWR.
+    let merged = gds.with_file_name("vddl_as_vpwr.spice");
+    let text = std::fs::read_to_string(&cdl).unwrap().replace("A VDDL VDDL", "A VPWR VPWR");
+    std::fs::write(&merged, text).unwrap();
+    let ext = signoff::extract(&gds, TOP, &gds.with_file_name("extract_merged"), LIMIT).unwrap();
+    assert!(ext.pins.iter().any(|p| p == "VDDL"), "{:?}", ext.pins);
+    let lvs = signoff::lvs(&ext.lvs_spice, &merged, TOP, &gds.with_file_name("lvs_merged"), LIMIT).unwrap();
+    assert!(!lvs.matched, "{}", lvs.summary());
+}
+
+#[test]
+fn a_fault_only_kit_rows_meet_fails_the_kit_row_placement() {
+    let gds = built("kitrow_fault");
+    let damaged = gds.with_file_name("damaged.gds");
+    // Poly just below the cell's bottom edge: nothing of the cell or the tap cells is
+    // there, but the flipped kit row below has its nfets' diffusion and gates there.
+    let poly = Edit::Add { layer: Layer::Poly.drawing(), rect: Rect::new(0.50, -0.30, 6.80, -0.15) };
+    signoff::edit_gds(&gds, TOP, &[poly], &damaged, LIMIT).unwrap();
+    let taps = signoff::tap_wrap(&damaged, TOP, &gds.with_file_name("taps.gds"), LIMIT).unwrap();
+    let klayout_taps = signoff::klayout_drc(&taps.gds, &taps.top, &gds.with_file_name("klayout_taps"), LIMIT).unwrap();
+    let rows = signoff::beside_kit_rows(&damaged, TOP, &gds.with_file_name("rows.gds"), LIMIT).unwrap();
+    let magic = signoff::magic_drc(&rows.gds, &rows.top, &gds.with_file_name("magic_rows"), LIMIT).unwrap();
+    let klayout = signoff::klayout_drc(&rows.gds, &rows.top, &gds.with_file_name("klayout_rows"), LIMIT).unwrap();
+    assert!(klayout_taps.is_clean(), "between taps the stray poly meets nothing: {}", klayout_taps.summary());
+    assert!(magic.total > 0 && klayout.total > 0, "magic {} klayout {}", magic.summary(), klayout.summary());
+}
+
+fn sweep(cell_dir: &Path, name: &str) -> crossing::FlipReport {
+    crossing::check_cell(cell_dir, &out_dir(name)).unwrap()
+}
+
+#[test]
+fn lsup_1_flips_with_full_swing_everywhere_and_narrow_input_nfets_do_not() {
+    let report = sweep(&root().join("cells/lsup_1"), "flip");
+    println!("{}", report.summary());
+    assert_eq!(report.points.len(), 45);
+    assert!(report.passed(), "{}", report.summary());
+    let corner = report.points.iter().find(|p| p.process == "ss" && p.temperature_c == -40.0 && p.low_volts == 1.0).unwrap();
+    assert!(corner.out_high.unwrap() >= 0.9 * 1.8 && corner.out_low.unwrap() <= 0.1 * 1.8, "{corner:?}");
+
+    // Damaged copy: the four input nfets (and the inverter nfet sharing their strip)
+    // narrowed from 0.65 to 0.42 um; at ss with VDDL 1.0 V the pull-down then loses to the
+    // loads. (0.36 um would extract as special_nfet_01v8, which the models lack.)
+    let dir = out_dir("weak_src").join("lsup_1");
+    std::fs::create_dir_all(&dir).unwrap();
+    let src = root().join("cells/lsup_1");
+    let sym = std::fs::read_to_string(src.join("lsup_1.sym")).unwrap();
+    let narrowed = sym.replace("strip n w=0.65 : VGND AB Q", "strip n w=0.42 : VGND AB Q");
+    assert_ne!(narrowed, sym, "the damage must change the source");
+    std::fs::write(dir.join("lsup_1.sym"), narrowed).unwrap();
+    std::fs::copy(src.join("lsup_1.route"), dir.join("lsup_1.route")).unwrap();
+    let weak = sweep(&dir, "weak");
+    println!("{}", weak.summary());
+    assert!(!weak.passed(), "narrow input nfets must fail the contention check");
+    assert!(weak.failures().iter().any(|f| f.contains("never")), "{}", weak.summary());
+}
