@@ -315,11 +315,11 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
     }
     writeln!(
         t,
-        "\n**Size**: {:.3} x {:.3} um, area {:.4} um^2 (unithd site 0.46 x 2.72 um: {} sites).\n",
+        "\n**Size**: {:.3} x {:.3} um, area {:.4} um^2 ({}).\n",
         cell.width_um,
         cell.height_um,
         cell.area_um2(),
-        (cell.width_um / 0.46).round()
+        site_text(cell.width_um, cell.height_um)
     )?;
     writeln!(t, "![layout of {}]({}.png)\n", view.name, view.short)?;
     // Pins.
@@ -483,6 +483,17 @@ pub fn run_command(args: &DatasheetArgs) -> Result<()> {
         bail!("no datasheet for {}", failed.join(", "));
     }
     Ok(())
+}
+
+/// The site a cell of this size sits on, and how many it takes.
+fn site_text(width_um: f64, height_um: f64) -> String {
+    let dbl = crate::tech::double_height();
+    let sites = (width_um / 0.46).round();
+    if (height_um * 1e3).round() as i64 == dbl.height {
+        format!("site {} 0.46 x 5.44 um, double height: {sites} sites", dbl.site)
+    } else {
+        format!("unithd site 0.46 x 2.72 um: {sites} sites")
+    }
 }
 
 fn one(dir: &Path, args: &DatasheetArgs) -> Result<()> {
