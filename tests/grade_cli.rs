@@ -44,7 +44,7 @@ fn a_folder_is_graded_into_a_gradebook_and_fails_when_one_submission_fails() {
     assert!(stdout.contains("submission alice") && stdout.contains("is empty"), "{stdout}");
     let csv = std::fs::read_to_string(dir.join("gradebook.csv")).expect("gradebook beside the folder");
     let rows: Vec<&str> = csv.lines().collect();
-    assert_eq!(rows[0], "submission,build,template,drc_magic,drc_klayout,extract,lvs,sim,total,passed");
+    assert_eq!(rows[0], "submission,build,template,drc_magic,drc_klayout,extract,lvs,sim,contention,total,passed");
     assert_eq!(rows[1], "alice,1.00,1.00,1.00,1.00,1.00,1.00,1.00,7.00,true");
     assert_eq!(rows[2], "bob,0.00,0.00,0.00,0.00,0.00,0.00,0.00,0.00,false");
     assert!(rows[3].starts_with("carol.gds,0.00,"), "{csv}");

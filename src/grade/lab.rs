@@ -6,6 +6,7 @@
 //! ```toml
 //! cell = "gatelabs__tg_1"
 //! # template = "unithd"  # or "double"
+//! # low_supply_volts = 1.0  # level shifters: VDDL, which the inputs swing to
 //! netlist = "../../cells/tg_1/tg_1.cdl"
 //! model = "../../cells/tg_1/tg_1.v"
 //! inputs = ["A", "EN", "EN_B"]
@@ -71,6 +72,8 @@ struct LabFile {
     outputs: Vec<Output>,
     #[serde(default)]
     complements: BTreeMap<String, String>,
+    #[serde(default)]
+    low_supply_volts: Option<f64>,
 }
 
 /// A loaded, checked lab.
@@ -91,6 +94,8 @@ pub struct Lab {
     pub netlist: PathBuf,
     /// Verilog model, the source of expected outputs.
     pub model: PathBuf,
+    /// A level shifter's low supply (the `VDDL` port), V: the inputs swing to it.
+    pub low_supply_volts: Option<f64>,
 }
 
 /// The labs folder shipped with the project.
@@ -118,6 +123,7 @@ impl Lab {
             complements: raw.complements,
             netlist: dir.join(raw.netlist),
             model: dir.join(raw.model),
+            low_supply_volts: raw.low_supply_volts,
             dir,
         };
         lab.validate().with_context(|| format!("{}", file.display()))?;
@@ -232,6 +238,7 @@ mod tests {
             complements: complements.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),
             netlist: PathBuf::new(),
             model: PathBuf::new(),
+            low_supply_volts: None,
         }
     }
 

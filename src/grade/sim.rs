@@ -25,6 +25,8 @@ const STEP_PS: f64 = 10.0;
 const MARKER: &str = "@@";
 /// Supply pins of the extracted subckt and the node each is tied to.
 const SUPPLIES: [(&str, &str); 4] = [("VPWR", "vpwr"), ("VPB", "vpwr"), ("VGND", "0"), ("VNB", "0")];
+/// The node a level shifter's VDDL port is tied to, at the lab's `low_supply_volts`.
+const LOW_SUPPLY_NODE: &str = "vddl";
 
 /// The corners every lab is simulated at.
 pub fn corners() -> [Corner; 2] {
@@ -139,6 +141,8 @@ fn instance_nodes(ports: &[String], lab: &Lab) -> Result<Vec<String>> {
                 Ok(output_node(port))
             } else if let Some((_, node)) = SUPPLIES.iter().find(|(s, _)| s == port) {
                 Ok(node.to_string())
+            } else if port == crate::tech::VDDL_NET && lab.low_supply_volts.is_some() {
+                Ok(LOW_SUPPLY_NODE.to_string())
             } else {
                 bail!("extracted port {port} is neither a lab pin nor a supply")
             }
@@ -158,8 +162,16 @@ fn circuit(netlist: &Path, instance: &[String], lab: &Lab, expected: &[ExpectedV
     writeln!(c, ".include \"{}\"", netlist.display())?;
     writeln!(c, ".temp {}", corner.temperature_c)?;
     writeln!(c, "vsupply vpwr 0 {vdd}")?;
+    // A level shifter's inputs come from its low domain.
+    let high = match lab.low_supply_volts {
+        Some(v) => {
+            writeln!(c, "vlow {LOW_SUPPLY_NODE} 0 {v}")?;
+            v
+        }
+        None => vdd,
+    };
     for (i, pin) in lab.inputs.iter().enumerate() {
-        let level = |k: usize| if expected[k].inputs[i] { vdd } else { 0.0 };
+        let level = |k: usize| if expected[k].inputs[i] { high } else { 0.0 };
         let mut points = format!("0 {}", level(0));
         for k in 1..expected.len() {
             let t_ps = k as f64 * HOLD_NS * 1000.0;

@@ -1,5 +1,6 @@
 //! `drc_magic` and `drc_klayout`: Magic `drc(full)` and the kit's KLayout deck, each on
-//! the cell between kit taps and in the two-row abutment array. Reports rule names,
+//! the cell between kit taps and in the two-row abutment array (a multi-height cell also
+//! between single-height kit rows). Reports rule names,
 //! counts and first marker boxes; a failing context is drawn to a PNG with its markers.
 use super::{Check, Context, Outcome};
 use crate::signoff::{self, DrcReport, Placement};
@@ -36,14 +37,17 @@ impl Check for Drc {
         let mut details = Vec::new();
         let mut pictures = Vec::new();
         let mut problems = Vec::new();
-        let contexts = [("tap wrap", &placements.tap), ("abutment array", &placements.array)];
+        let mut contexts = vec![("tap wrap", &placements.tap), ("abutment array", &placements.array)];
+        contexts.extend(placements.kit_rows.as_ref().map(|p| ("kit rows", p)));
         let slug = |context: &str| context.replace(' ', "_");
-        let check = |(context, placed): (&str, &Placement)| {
+        let check = |&(context, placed): &(&str, &Placement)| {
             self.deck(placed, &ctx.work_dir.join(self.name()).join(slug(context)), ctx.limit)
         };
-        // Both contexts at once: they are independent tool runs.
-        let reports = rayon::join(|| check(contexts[0]), || check(contexts[1]));
-        for ((context, placed), result) in contexts.into_iter().zip([reports.0, reports.1]) {
+        // All contexts at once: they are independent tool runs.
+        use rayon::prelude::*;
+        let reports: Vec<_> = contexts.par_iter().map(check).collect();
+        let clean = if contexts.len() > 2 { "clean between kit taps, in the abutment array and between kit rows" } else { "clean between kit taps and in the abutment array" };
+        for ((context, placed), result) in contexts.into_iter().zip(reports) {
             let slug = slug(context);
             match result {
                 Ok(report) if report.is_clean() => {}
@@ -60,7 +64,7 @@ impl Check for Drc {
             }
         }
         if problems.is_empty() {
-            return Outcome::pass("clean between kit taps and in the abutment array");
+            return Outcome::pass(clean);
         }
         let mut outcome = Outcome::fail(format!("violations: {}", problems.join("; "))).with_details(details);
         for png in pictures {

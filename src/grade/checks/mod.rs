@@ -3,6 +3,7 @@
 //! `build`, the netlists from `extract`) and scores 0 with a reason when that is missing,
 //! so every check is always reported.
 mod build;
+mod contention;
 mod drc;
 mod extract;
 mod lvs;
@@ -35,6 +36,7 @@ pub fn registry() -> Vec<Box<dyn Check>> {
         Box::new(extract::Extract),
         Box::new(lvs::Lvs),
         Box::new(sim::Sim),
+        Box::new(contention::Contention),
     ]
 }
 
@@ -54,6 +56,8 @@ pub struct BuiltLayout {
 pub struct Placements {
     pub tap: Placement,
     pub array: Placement,
+    /// Multi-height cells only: between single-height kit rows above and below.
+    pub kit_rows: Option<Placement>,
 }
 
 /// What the checks of one submission share.
@@ -96,10 +100,12 @@ impl<'a> Context<'a> {
             .get_or_init(|| {
                 let tap = signoff::tap_wrap(&layout.gds, &layout.top, &dir.join("tap.gds"), self.limit);
                 let array = signoff::abutment_array(&layout.gds, &layout.top, &dir.join("array.gds"), self.limit);
-                match (tap, array) {
-                    (Ok(tap), Ok(array)) => Ok(Placements { tap, array }),
-                    (Err(e), _) | (_, Err(e)) => Err(format!("cannot place the cell among kit cells: {e}")),
-                }
+                let place = || -> signoff::Result<Placements> {
+                    let (tap, array) = (tap?, array?);
+                    let kit_rows = if tap.kit_rows > 1 { Some(signoff::beside_kit_rows(&layout.gds, &layout.top, &dir.join("kitrows.gds"), self.limit)?) } else { None };
+                    Ok(Placements { tap, array, kit_rows })
+                };
+                place().map_err(|e| format!("cannot place the cell among kit cells: {e}"))
             })
             .as_ref()
             .map_err(|e| Outcome::fail(e.clone()))

@@ -1,0 +1,52 @@
+//! `contention`: for a level-shifter lab (one with `low_supply_volts`), the flip sweep of
+//! [`crate::crossing`] on the extracted R+C netlist: the output must flip both ways with
+//! full swing at ss/tt/ff, -40/27/125 C and VDDL 1.0..1.8 V, so a pull-down too weak to
+//! overpower the cross-coupled loads fails here even where the two grading corners pass.
+//! Other labs have nothing to check and pass.
+use super::{Check, Context, Outcome};
+use crate::crossing::{check_shifter, ShifterPins, Sweep};
+
+pub struct Contention;
+
+/// Problems listed in the details.
+const SHOWN_PROBLEMS: usize = 8;
+
+impl Check for Contention {
+    fn name(&self) -> &'static str {
+        "contention"
+    }
+
+    fn run(&self, ctx: &mut Context) -> Outcome {
+        let Some(extraction) = &ctx.extraction else {
+            return Outcome::blocked("extract");
+        };
+        if ctx.lab.low_supply_volts.is_none() {
+            return Outcome::pass("not a level shifter: nothing to check");
+        }
+        let dir = ctx.work_dir.join("contention");
+        let report = match check_shifter(&extraction.rc_spice, &ctx.lab.cell, &ShifterPins::default(), &Sweep::full(), &dir) {
+            Ok(r) => r,
+            Err(e) => return Outcome::fail(format!("cannot run the flip sweep: {e:#}")),
+        };
+        let table = dir.join("flip.md");
+        let _ = std::fs::write(&table, report.table());
+        let worst = match (report.worst_flip(), report.worst_static()) {
+            (Some((t, p)), Some((i, q))) => format!("worst flip {t:.0} ps at {}, worst static current {i:.2} nA at {}", p.name(), q.name()),
+            _ => "no point flipped both ways".to_string(),
+        };
+        if report.passed() {
+            return Outcome::pass(format!("flips both ways with full swing at all {} points; {worst}", report.points.len())).with_file(table);
+        }
+        let failures = report.failures();
+        let bad_points = report.points.iter().filter(|p| !p.problems(report.high_volts).is_empty()).count();
+        let mut details: Vec<String> = failures.iter().take(SHOWN_PROBLEMS).cloned().collect();
+        if failures.len() > SHOWN_PROBLEMS {
+            details.push(format!("... and {} more", failures.len() - SHOWN_PROBLEMS));
+        }
+        details.push(worst);
+        let good = report.points.len() - bad_points;
+        Outcome::scored(good as f64 / report.points.len() as f64, format!("{bad_points} of {} sweep points do not flip cleanly", report.points.len()))
+            .with_details(details)
+            .with_file(table)
+    }
+}

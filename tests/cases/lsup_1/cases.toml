@@ -1,0 +1,42 @@
+# Grader cases of lab lsup_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+#
+# Reference geometry (built from cells/lsup_1, double height 5.44 um): the VDDL inverter
+# pfet's source contact is at x 2.20 in row 0's p zone, where its via drop from the met2
+# VDDL strip lands (via at y 2.13); the VDDL well tap is above it in row 1 (via at y 3.26).
+
+[[case]]
+name = "reference"
+submission = "../../../cells/lsup_1"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+
+# The via joining the VDDL strip to the inverter pfet's source is gone: LVS finds the
+# floating source net. The two-corner simulation still passes: in the models the source
+# diffusion leaks up to the VDDL well and holds enough charge for the short 2 ns vectors.
+# The contention sweep's longer holds drain it and X stops flipping.
+[[case]]
+name = "vddl_via_cut"
+made = "edit"
+edits = [{ op = "remove", layer = [68, 44], box = [2.15, 2.08, 2.25, 2.18] }]
+fails = ["lvs", "contention"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "sim"]
+reason = { check = "lvs", contains = "Netlists do not match" }
+
+# Input nfets narrowed (see weak_pulldown/lsup_1.sym): DRC-clean and wired like the
+# reference. It still passes the two grading corners (ss is graded at VPWR 1.6 V, where
+# the loads are weaker), but not the contention sweep: at ss, VDDL 1.0 V and VPWR 1.8 V
+# the pull-down loses to the loads.
+[[case]]
+name = "weak_pulldown"
+submission = "weak_pulldown"
+fails = ["lvs", "contention"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "sim"]
+reason = { check = "contention", contains = "ss  -40 C VDDL 1.0 V" }
+
+# The unfinished skeleton handed to students: devices, contacts, rails, the VDDL well
+# and pin labels, no wiring.
+[[case]]
+name = "skeleton"
+submission = "../../../labs/lsup_1"
+fails = ["lvs", "sim", "contention"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = { check = "lvs", contains = "Netlists do not match" }
