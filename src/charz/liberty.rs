@@ -50,6 +50,9 @@ pub struct PinOverride {
 
 /// Significant digits of every number the writer prints.
 pub const SIGNIFICANT_DIGITS: i32 = 5;
+/// An input of this name makes the cell an isolation cell (as the kit's lpflow_inputiso
+/// cells): the pin is the isolation enable, every other input a data pin.
+pub const ISOLATION_ENABLE_PIN: &str = "SLEEP";
 
 /// `v` in fixed-point notation with [`SIGNIFICANT_DIGITS`] significant digits (so that a
 /// regenerated library compares equal as text); zero (and anything that rounds to it) as `0.0`.
@@ -289,12 +292,20 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         Some(l) => format!("{}\n            input_signal_level : \"{l}\";\n            level_shifter_data_pin : true;", related_to(l)),
         None => related.clone(),
     };
+    let isolation = spec.inputs.iter().any(|p| p == ISOLATION_ENABLE_PIN);
+    if isolation {
+        writeln!(t, "        is_isolation_cell : true;")?;
+    }
     for cap in &c.input_caps {
         writeln!(
             t,
             "        pin (\"{}\") {{\n            direction : \"input\";",
             cap.pin
         )?;
+        if isolation {
+            let role = if cap.pin == ISOLATION_ENABLE_PIN { "enable" } else { "data" };
+            writeln!(t, "            isolation_cell_{role}_pin : true;")?;
+        }
         writeln!(t, "            capacitance : {};", number(cap.average_pf()))?;
         writeln!(
             t,
