@@ -308,6 +308,61 @@ pub struct CrossingArgs {
     pub cells: Vec<PathBuf>,
     #[arg(long, default_value = "build/crossing")]
     pub out: PathBuf,
+    /// Kit level shifters to sweep the same way, for comparison (their SPICE netlists,
+    /// low supply LOWLVPWR), e.g. sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4.
+    #[arg(long)]
+    pub kit: Vec<String>,
+}
+
+/// The kit's schematic (CDL) subckt of `cell` as ngspice input: M cards with bare model
+/// names become X cards of the full `sky130_fd_pr__` models, keeping w, l and m. (The kit's
+/// extracted SPICE of its isowell shifters leaves part of the ground net unnamed.)
+fn kit_schematic(cell: &str) -> Result<String> {
+    let path = crate::tool::sky130a().join("libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let mut lines: Vec<String> = Vec::new();
+    let mut inside = false;
+    for raw in text.lines() {
+        let l = raw.trim();
+        if l.to_lowercase().starts_with(&format!(".subckt {} ", cell.to_lowercase())) {
+            inside = true;
+        }
+        if !inside || l.starts_with('*') || l.is_empty() {
+            continue;
+        }
+        match (l.strip_prefix('+'), lines.last_mut()) {
+            (Some(rest), Some(last)) => *last = format!("{last} {rest}"),
+            _ => lines.push(l.to_string()),
+        }
+        if l.to_lowercase().starts_with(".ends") {
+            break;
+        }
+    }
+    if lines.is_empty() {
+        bail!("{}: no subckt {cell}", path.display());
+    }
+    let mut out = String::new();
+    for l in lines {
+        let words: Vec<&str> = l.split_whitespace().collect();
+        if !words[0].starts_with(['M', 'm']) {
+            out += &format!("{}\n", l.replace(".SUBCKT", ".subckt").replace(".ENDS", ".ends"));
+            continue;
+        }
+        let keep: Vec<&str> = words[6..].iter().copied().filter(|kv| ["w=", "l=", "m="].iter().any(|k| kv.starts_with(k))).collect();
+        out += &format!("X{} {} sky130_fd_pr__{} {}\n", &words[0][1..], words[1..5].join(" "), words[5], keep.join(" "));
+    }
+    Ok(out)
+}
+
+/// Run the full sweep on kit cell `cell` from the kit's schematic netlist (no layout
+/// parasitics), its low supply being LOWLVPWR.
+pub fn check_kit_cell(cell: &str, out: &Path) -> Result<FlipReport> {
+    let dir = out.join(cell);
+    std::fs::create_dir_all(&dir)?;
+    let netlist = dir.join(format!("{cell}.spice"));
+    std::fs::write(&netlist, kit_schematic(cell)?)?;
+    let roles = ShifterPins { low_supply: "LOWLVPWR".into(), ..ShifterPins::default() };
+    check_shifter(&netlist, cell, &roles, &Sweep::full(), &dir.join("sim"))
 }
 
 /// Build `cell_dir`'s views, extract them with parasitics and run the full sweep.
@@ -331,6 +386,11 @@ pub fn run_command(args: &CrossingArgs) -> Result<()> {
         if !report.passed() {
             failed.push(name);
         }
+    }
+    for cell in &args.kit {
+        let report = check_kit_cell(cell, &args.out)?;
+        println!("{cell} (kit, schematic netlist): {}\n{}", if report.passed() { "PASS" } else { "FAIL" }, report.summary());
+        std::fs::write(args.out.join(cell).join("flip.md"), report.table())?;
     }
     if failed.is_empty() {
         Ok(())
