@@ -1,0 +1,156 @@
+# M3: domain-crossing cells (double height, VDDL on met2)
+
+Measured on this machine with the tools of `/work/shared/notes/toolchain.md`. Every number
+below comes from a run of the commands named beside it; nothing is estimated.
+
+## The double-height template
+
+`src/tech.rs` (`double_height()`), drawn by the generator (`src/layout.rs` with
+`src/domain.rs`): site `gatelabs_dbl`, 0.46 x 5.44 um (the cell LEF defines the SITE, so
+OpenROAD reads it with the kit's tech LEF: `findMaster` gives 7360 x 5440, site
+`gatelabs_dbl`). VGND met1 rails (0.48 um) at y = 0 and 5.44, VPWR on the shared middle
+rail at 2.72; the lower row is the unithd row, the upper one its mirror. The middle rail
+has no full-width li1 strip: supply contacts beside it get li1 stubs and an mcon, so
+signals cross it on li1 between them.
+
+VDDL is never on a met1 rail: a full-width met2 strip at y = 4.08 um (0.48 um wide) with a
+via drop (mcon, 0.32 um met1 pad, via, met2 riser) onto every VDDL contact. A pfet on a
+VDDL contact gets its own nwell island: 1.27 um (nwell.2a) from the VPB wells and from the
+cell edges (a neighbour's nwell reaches 0.19 um in), 0.18 um around its diffusion, tapped
+by an n+ tap in the other row's p zone (nsdm from the tap to that row's nsdm band, psdm
+cut around it, no hvtp over the tap's half). The island cuts the VPB wells off from the
+kit tap cells, so each VPB piece gets a VPWR tap as well (its body pin is then VPWR: these
+cells have no VPB pin). LEF: `SITE gatelabs_dbl`, VDDL as a `USE POWER` pin on met2 (with
+the island on nwell).
+
+## Cells and sign-off
+
+`gatelabs signoff cells/<cell>` (Magic drc(full) and the kit KLayout deck with
+feol/beol/offgrid; LVS with netgen; XOR against the kit). Double-height cells are checked
+in three placements: between stacks of kit tap cells, in the two-row abutment array (rows
+flipped, copies mirrored), and between a single-height kit row below (flipped, sharing the
+bottom VGND rail: inv_1, nand2_1, nor2_1, buf_1, a21oi_1) and one above.
+
+| cell | function | size (um) | Magic / KLayout, 3 placements | LVS | XOR |
+|---|---|---|---|---|---|
+| lsup_1 | X = A, A from VDDL | 7.36 x 5.44 | 0 / 0 in each | unique, VDDL its own pin | closest kit cell lpflow_lsbuf_lh_isowell_4, 34.0 um2 XOR |
+| lsup_2 | lsup_1 with a two-finger output inverter | 7.82 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
+| isolo_1 | X = A & !SLEEP | 2.30 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
+| isohi_1 | X = A \| SLEEP | 2.30 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
+
+Checks shown to bite (tests/m3_lsup.rs): the lsup_1 layout against a reference whose input
+inverter runs on VPWR does not match (VDDL is told apart); a poly strip just below the
+cell edge, which meets nothing between taps (KLayout clean there), fails both decks beside
+the kit rows; narrowed input nfets fail the contention sweep.
+
+## Swing, flip time and static current
+
+`gatelabs crossing cells/lsup_1 cells/lsup_2 --kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4`
+(`src/crossing.rs`): our cells on their extracted netlist with R and C (Magic extresist),
+the kit cell on its schematic CDL (the kit's extracted SPICE of this cell leaves part of
+its ground unnamed). VPWR (VDDH) 1.8 V at every corner, A a 20 ps step from 0 to VDDL and
+back, 30 ns holds, 5 fF on X. Rise: A 50 % to X 90 % of VDDH; fall: A 50 % to X 10 %.
+X high / low: X at the end of each hold. Static current: the larger of the two holds'
+last-nanosecond average, per supply. One ngspice session per process, 45 points; about
+20 s a cell.
+
+Pass rule: at every point X flips both ways inside the hold and ends at >= 90 % / <= 10 %
+of VDDH. All three pass at all 45 points; every lsup_1 end level is 1.800 / 0.000 V.
+
+| process | T (C) | VDDL (V) | lsup_1 rise / fall (ps) | lsup_1 X high / low (V) | lsup_1 static VDDH / VDDL (nA) | lsup_2 rise / fall (ps) | lsup_2 static VDDH / VDDL (nA) | kit isowell_4 rise / fall (ps) | kit static VDDH / VDDL (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | -40 | 1.0 | 1071 / 21065 | 1.800 / 0.000 | 0.01 / 0.11 | 1247 / 20644 | 0.01 / 0.07 | 295 / 23502 | 0.14 / 18.20 |
+| ss | -40 | 1.2 | 291 / 1112 | 1.800 / 0.000 | 0.01 / 0.00 | 233 / 1140 | 0.01 / 0.00 | 235 / 1001 | 0.04 / 0.00 |
+| ss | -40 | 1.4 | 253 / 524 | 1.800 / 0.000 | 0.01 / 0.00 | 182 / 555 | 0.02 / 0.00 | 229 / 392 | 0.05 / 0.00 |
+| ss | -40 | 1.6 | 241 / 421 | 1.800 / 0.000 | 0.01 / 0.00 | 165 / 453 | 0.02 / 0.00 | 226 / 289 | 0.05 / 0.00 |
+| ss | -40 | 1.8 | 234 / 385 | 1.800 / 0.000 | 0.01 / 0.00 | 157 / 419 | 0.01 / 0.00 | 224 / 253 | 0.04 / 0.00 |
+| ss | 27 | 1.0 | 574 / 2649 | 1.800 / 0.000 | 0.01 / 0.00 | 618 / 2643 | 0.01 / 0.00 | 282 / 2891 | 0.05 / 0.00 |
+| ss | 27 | 1.2 | 277 / 701 | 1.800 / 0.000 | 0.01 / 0.00 | 225 / 728 | 0.02 / 0.00 | 238 / 562 | 0.04 / 0.00 |
+| ss | 27 | 1.4 | 242 / 480 | 1.800 / 0.000 | 0.01 / 0.00 | 178 / 508 | 0.02 / 0.00 | 231 / 333 | 0.04 / 0.00 |
+| ss | 27 | 1.6 | 229 / 415 | 1.800 / 0.000 | 0.01 / 0.00 | 161 / 444 | 0.02 / 0.00 | 227 / 269 | 0.04 / 0.00 |
+| ss | 27 | 1.8 | 223 / 389 | 1.800 / 0.000 | 0.01 / 0.00 | 152 / 418 | 0.02 / 0.00 | 225 / 242 | 0.03 / 0.01 |
+| ss | 125 | 1.0 | 429 / 1001 | 1.800 / 0.000 | 0.07 / 0.02 | 437 / 1017 | 0.08 / 0.02 | 277 / 892 | 0.11 / 0.00 |
+| ss | 125 | 1.2 | 262 / 554 | 1.800 / 0.000 | 0.07 / 0.02 | 216 / 575 | 0.08 / 0.02 | 243 / 395 | 0.12 / 0.00 |
+| ss | 125 | 1.4 | 231 / 451 | 1.800 / 0.000 | 0.07 / 0.02 | 174 / 472 | 0.08 / 0.02 | 234 / 290 | 0.11 / 0.01 |
+| ss | 125 | 1.6 | 218 / 410 | 1.800 / 0.000 | 0.07 / 0.02 | 157 / 432 | 0.08 / 0.02 | 231 / 249 | 0.12 / 0.01 |
+| ss | 125 | 1.8 | 211 / 391 | 1.800 / 0.000 | 0.07 / 0.03 | 148 / 412 | 0.08 / 0.03 | 229 / 229 | 0.12 / 0.01 |
+| tt | -40 | 1.0 | 460 / 5227 | 1.800 / 0.000 | 0.01 / 0.00 | 485 / 5210 | 0.02 / 0.00 | 214 / 5512 | 0.05 / 0.00 |
+| tt | -40 | 1.2 | 235 / 667 | 1.800 / 0.000 | 0.01 / 0.00 | 186 / 690 | 0.02 / 0.00 | 192 / 573 | 0.03 / 0.00 |
+| tt | -40 | 1.4 | 209 / 401 | 1.800 / 0.000 | 0.01 / 0.00 | 151 / 425 | 0.02 / 0.00 | 188 / 295 | 0.05 / 0.01 |
+| tt | -40 | 1.6 | 199 / 338 | 1.800 / 0.000 | 0.01 / 0.00 | 138 / 363 | 0.01 / 0.00 | 185 / 232 | 0.04 / 0.01 |
+| tt | -40 | 1.8 | 195 / 314 | 1.800 / 0.000 | 0.01 / 0.00 | 132 / 340 | 0.02 / 0.00 | 185 / 207 | 0.04 / 0.01 |
+| tt | 27 | 1.0 | 379 / 1258 | 1.800 / 0.000 | 0.01 / 0.00 | 387 / 1271 | 0.01 / 0.00 | 213 / 1196 | 0.05 / 0.00 |
+| tt | 27 | 1.2 | 226 / 500 | 1.800 / 0.000 | 0.01 / 0.00 | 182 / 519 | 0.02 / 0.00 | 193 / 391 | 0.06 / 0.00 |
+| tt | 27 | 1.4 | 201 / 373 | 1.800 / 0.000 | 0.01 / 0.00 | 148 / 394 | 0.02 / 0.00 | 189 / 261 | 0.05 / 0.01 |
+| tt | 27 | 1.6 | 191 / 331 | 1.800 / 0.000 | 0.01 / 0.00 | 135 / 352 | 0.02 / 0.00 | 187 / 218 | 0.06 / 0.01 |
+| tt | 27 | 1.8 | 186 / 312 | 1.800 / 0.000 | 0.01 / 0.00 | 128 / 333 | 0.01 / 0.00 | 185 / 199 | 0.05 / 0.01 |
+| tt | 125 | 1.0 | 325 / 681 | 1.800 / 0.000 | 0.13 / 0.03 | 321 / 694 | 0.16 / 0.03 | 214 / 559 | 0.34 / 0.02 |
+| tt | 125 | 1.2 | 218 / 423 | 1.800 / 0.000 | 0.13 / 0.04 | 179 / 438 | 0.16 / 0.04 | 197 / 304 | 0.32 / 0.02 |
+| tt | 125 | 1.4 | 194 / 354 | 1.800 / 0.000 | 0.13 / 0.04 | 146 / 369 | 0.16 / 0.04 | 193 / 235 | 0.31 / 0.03 |
+| tt | 125 | 1.6 | 184 / 325 | 1.800 / 0.000 | 0.13 / 0.04 | 133 / 340 | 0.16 / 0.04 | 191 / 206 | 0.31 / 0.03 |
+| tt | 125 | 1.8 | 179 / 310 | 1.800 / 0.000 | 0.13 / 0.05 | 126 / 325 | 0.16 / 0.05 | 191 / 192 | 0.31 / 0.04 |
+| ff | -40 | 1.0 | 289 / 1576 | 1.800 / 0.000 | 0.01 / 0.00 | 277 / 1591 | 0.02 / 0.00 | 171 / 1536 | 0.07 / 0.00 |
+| ff | -40 | 1.2 | 197 / 444 | 1.800 / 0.000 | 0.01 / 0.00 | 152 / 462 | 0.02 / 0.00 | 162 / 368 | 0.07 / 0.01 |
+| ff | -40 | 1.4 | 180 / 313 | 1.800 / 0.000 | 0.01 / 0.01 | 128 / 332 | 0.02 / 0.00 | 160 / 234 | 0.05 / 0.01 |
+| ff | -40 | 1.6 | 173 / 274 | 1.800 / 0.000 | 0.01 / 0.00 | 119 / 293 | 0.02 / 0.00 | 159 / 194 | 0.04 / 0.00 |
+| ff | -40 | 1.8 | 170 / 258 | 1.800 / 0.000 | 0.01 / 0.00 | 114 / 277 | 0.02 / 0.01 | 158 / 176 | 0.04 / 0.00 |
+| ff | 27 | 1.0 | 266 / 701 | 1.800 / 0.000 | 0.01 / 0.00 | 252 / 715 | 0.02 / 0.00 | 173 / 608 | 0.08 / 0.00 |
+| ff | 27 | 1.2 | 192 / 374 | 1.800 / 0.000 | 0.01 / 0.00 | 150 / 390 | 0.02 / 0.00 | 164 / 290 | 0.07 / 0.01 |
+| ff | 27 | 1.4 | 175 / 300 | 1.800 / 0.000 | 0.01 / 0.01 | 127 / 315 | 0.02 / 0.01 | 162 / 215 | 0.03 / 0.00 |
+| ff | 27 | 1.6 | 168 / 272 | 1.800 / 0.000 | 0.01 / 0.00 | 118 / 287 | 0.02 / 0.00 | 161 / 187 | 0.08 / 0.01 |
+| ff | 27 | 1.8 | 164 / 258 | 1.800 / 0.000 | 0.01 / 0.00 | 113 / 274 | 0.02 / 0.01 | 161 / 173 | 0.04 / 0.00 |
+| ff | 125 | 1.0 | 251 / 489 | 1.800 / 0.000 | 1.09 / 0.26 | 233 / 502 | 1.80 / 0.26 | 182 / 388 | 4.11 / 0.24 |
+| ff | 125 | 1.2 | 191 / 341 | 1.800 / 0.000 | 1.09 / 0.34 | 151 / 353 | 1.80 / 0.34 | 173 / 254 | 4.11 / 0.33 |
+| ff | 125 | 1.4 | 175 / 294 | 1.800 / 0.000 | 1.09 / 0.45 | 129 / 306 | 1.80 / 0.45 | 172 / 210 | 4.11 / 0.44 |
+| ff | 125 | 1.6 | 168 / 273 | 1.800 / 0.000 | 1.09 / 0.59 | 119 / 285 | 1.80 / 0.59 | 170 / 190 | 4.11 / 0.57 |
+| ff | 125 | 1.8 | 164 / 262 | 1.800 / 0.000 | 1.09 / 0.76 | 114 / 274 | 1.80 / 0.76 | 170 / 178 | 4.11 / 0.75 |
+
+Worst flip: lsup_1 21.1 ns, lsup_2 20.6 ns, kit 23.5 ns, all the falling edge at ss -40 C
+with VDDL 1.0 V. The slow edge is AB rising: the VDDL inverter's hvt pfet sees only
+1.0 V of gate drive at ss -40 C (as the kit's does). From VDDL 1.2 V up every flip of
+lsup_1 is under 1.2 ns. Worst static current: lsup_1 1.09 nA, lsup_2 1.80 nA (both VDDH
+at ff 125 C), kit 18.2 nA (VDDL at ss -40 C, VDDL 1.0 V).
+
+The damaged copy (tests/m3_lsup.rs, and the grader case `weak_pulldown`): the input nfets
+narrowed from 0.65 to 0.42 um. It never flips at ss -40 C and ss 27 C with VDDL 1.0 V
+(at ss 27 C it sits between the rails drawing 31 uA from VDDH): the check fails. It still
+passes the grader's two-corner simulation, which grades ss at VPWR 1.6 V.
+
+## Labs
+
+`labs/<cell>/` (lab.toml, skeleton.sym, skeleton.route, README.md) for lsup_1, lsup_2,
+isolo_1 and isohi_1; grader cases in `tests/cases/<cell>/cases.toml`, run by
+`tests/grade_cases.rs`. Grader additions: `low_supply_volts` in lab.toml (VDDL driven at
+that voltage, inputs swing to it; 1.0 V for the shifters), DRC beside kit rows for
+double-height submissions, and a `contention` check (the sweep above; other labs pass it
+with "not a level shifter").
+
+- lsup_1: reference passes all 8 checks; `vddl_via_cut` (the via onto the VDDL pfet's
+  source removed) fails lvs and contention (its 2 ns-vector simulation still passes: the
+  floating source holds charge); `weak_pulldown` fails lvs (widths) and contention;
+  the skeleton fails lvs, sim and contention.
+- isolo_1: the planted M3 fault `swapped_enable` (data and isolation enable swapped,
+  X = SLEEP & !A) fails lvs (`pin: layout SLEEP vs reference A`) and sim (4 of 8 levels).
+- lsup_2, isohi_1: reference passes; skeleton fails lvs and sim.
+
+## Liberty
+
+`make temps` writes every cell at the nine corners. Level shifters (a VDDL pin) carry, as
+the kit writes them for lpflow_lsbuf: `voltage_map ("VDDL", ...)`, `is_level_shifter`,
+`level_shifter_type : "LH"`, `pg_pin ("VDDL")` primary_power, `std_cell_main_rail` on
+VPWR, and on the input `input_signal_level : "VDDL"`, `level_shifter_data_pin`,
+`related_power_pin : "VDDL"`; the output's `power_down_function` includes `!VDDL`.
+Isolation cells (an input named SLEEP, like the kit's lpflow_inputiso cells):
+`is_isolation_cell`, `isolation_cell_enable_pin` on SLEEP, `isolation_cell_data_pin` on A.
+Like the kit (LOWLVPWR = 1.8 V in its tt library), VDDL is characterized at the corner's
+supply voltage; the VDDL range is covered by the sweep above. OpenSTA reads every file
+(tests/views_libs.rs).
+
+## Not done
+
+- lsdn_1 (down-shifter) and lsiso_1 (up-shifter with enable clamp): not drawn.
+- blocks/domains (item 6: M3 cells among kit cells with a met2 VDDL strap, placed and
+  routed, merged GDS signed off): not started.
+- No lvt devices: the lsup cells flip at every point with nfet_01v8 inputs.
+- An nfet 0.36 um wide extracts as `sky130_fd_pr__special_nfet_01v8`, which the model
+  files the project includes lack: the library's 0.36 um minimum cannot be simulated.
