@@ -1,7 +1,8 @@
 //! Domain-crossing checks of a level shifter on its extracted netlist (with parasitics):
 //! at every process, temperature and low-supply voltage of a sweep, the input steps up
-//! from 0 to VDDL and back; the output must flip both ways within the hold time, swing
-//! to at least 90 % of VDDH high and at most 10 % low, and the supplies' static current
+//! from 0 to its domain's supply (VDDL for an up-shifter, VDDH for a down-shifter) and
+//! back; the output must flip both ways within the hold time, swing to at least 90 % of
+//! its own domain's supply high and at most 10 % low, and the supplies' static current
 //! after each flip is reported. A shifter whose pull-down cannot overpower its
 //! cross-coupled loads never flips and fails here.
 //!
@@ -50,11 +51,13 @@ pub struct ShifterPins {
     pub output: String,
     pub low_supply: String,
     pub high_supply: String,
+    /// A down-shifter: input in the VDDH domain, output in the VDDL domain.
+    pub down: bool,
 }
 
 impl Default for ShifterPins {
     fn default() -> Self {
-        ShifterPins { input: "A".into(), output: "X".into(), low_supply: crate::tech::VDDL_NET.into(), high_supply: "VPWR".into() }
+        ShifterPins { input: "A".into(), output: "X".into(), low_supply: crate::tech::VDDL_NET.into(), high_supply: "VPWR".into(), down: false }
     }
 }
 
@@ -64,7 +67,9 @@ pub struct FlipPoint {
     pub process: &'static str,
     pub temperature_c: f64,
     pub low_volts: f64,
-    /// Input 50 % to output 90 % VDDH (rising) and 10 % (falling), ps; None: no flip.
+    /// The supply of the output's domain, V: the swing is judged against it.
+    pub out_volts: f64,
+    /// Input 50 % to output 90 % (rising) and 10 % (falling) of `out_volts`, ps; None: no flip.
     pub rise_ps: Option<f64>,
     pub fall_ps: Option<f64>,
     /// Output at the end of the high and the low hold, V.
@@ -77,21 +82,22 @@ pub struct FlipPoint {
 
 impl FlipPoint {
     /// Problems at this point, empty when it flips both ways with full swing.
-    pub fn problems(&self, high_volts: f64) -> Vec<String> {
+    pub fn problems(&self) -> Vec<String> {
         let mut p = Vec::new();
+        let supply = self.out_volts;
         if self.rise_ps.is_none() {
-            p.push("output never rose to 90 % VDDH".to_string());
+            p.push(format!("output never rose to 90 % of {supply} V"));
         }
         if self.fall_ps.is_none() {
-            p.push("output never fell to 10 % VDDH".to_string());
+            p.push(format!("output never fell to 10 % of {supply} V"));
         }
         match self.out_high {
-            Some(v) if v >= SWING_HIGH * high_volts => {}
-            v => p.push(format!("high level {v:?} V below {SWING_HIGH} x VDDH")),
+            Some(v) if v >= SWING_HIGH * supply => {}
+            v => p.push(format!("high level {v:?} V below {SWING_HIGH} x {supply} V")),
         }
         match self.out_low {
-            Some(v) if v <= SWING_LOW * high_volts => {}
-            v => p.push(format!("low level {v:?} V above {SWING_LOW} x VDDH")),
+            Some(v) if v <= SWING_LOW * supply => {}
+            v => p.push(format!("low level {v:?} V above {SWING_LOW} x {supply} V")),
         }
         p
     }
@@ -114,7 +120,7 @@ fn worst<F: Fn(&FlipPoint) -> Option<f64>>(points: &[FlipPoint], f: F) -> Option
 
 impl FlipReport {
     pub fn failures(&self) -> Vec<String> {
-        self.points.iter().flat_map(|p| p.problems(self.high_volts).into_iter().map(move |m| format!("{}: {m}", p.name()))).collect()
+        self.points.iter().flat_map(|p| p.problems().into_iter().map(move |m| format!("{}: {m}", p.name()))).collect()
     }
     pub fn passed(&self) -> bool {
         !self.points.is_empty() && self.failures().is_empty()
@@ -215,10 +221,11 @@ fn deck(netlist: &Path, top: &str, pins: &[String], roles: &ShifterPins, sweep: 
     for &t in &sweep.temperatures_c {
         for &v in &sweep.low_volts {
             let tag = measure_tag(process, t, v);
-            let _ = writeln!(d, "option temp={t}\nalter VL dc={v}\nalter @VA[pulse] = [ 0 {v} 1n {edge}n {edge}n {hold}n {}n ]", 2.0 * hold);
+            let (vin, vout) = if roles.down { (vh, v) } else { (v, vh) };
+            let _ = writeln!(d, "option temp={t}\nalter VL dc={v}\nalter @VA[pulse] = [ 0 {vin} 1n {edge}n {edge}n {hold}n {}n ]", 2.0 * hold);
             let _ = writeln!(d, "tran 10p {stop}n");
-            let _ = writeln!(d, "meas tran r_{tag} TRIG v(a) VAL={} RISE=1 TARG v(x) VAL={} RISE=1", v / 2.0, SWING_HIGH * vh);
-            let _ = writeln!(d, "meas tran f_{tag} TRIG v(a) VAL={} FALL=1 TARG v(x) VAL={} FALL=1", v / 2.0, SWING_LOW * vh);
+            let _ = writeln!(d, "meas tran r_{tag} TRIG v(a) VAL={} RISE=1 TARG v(x) VAL={} RISE=1", vin / 2.0, SWING_HIGH * vout);
+            let _ = writeln!(d, "meas tran f_{tag} TRIG v(a) VAL={} FALL=1 TARG v(x) VAL={} FALL=1", vin / 2.0, SWING_LOW * vout);
             let (hi_end, lo_end) = (1.0 + hold, stop);
             let _ = writeln!(d, "meas tran xh_{tag} FIND v(x) AT={hi_end}n\nmeas tran xl_{tag} FIND v(x) AT={lo_end}n");
             for (src, name) in [("VH", "ih"), ("VL", "il")] {
@@ -282,6 +289,7 @@ pub fn check_shifter(netlist: &Path, top: &str, roles: &ShifterPins, sweep: &Swe
                         process: process.name(),
                         temperature_c: t,
                         low_volts: v,
+                        out_volts: if roles.down { v } else { sweep.high_volts },
                         rise_ps: get("r").filter(|x| *x > 0.0).map(|x| x * 1e12),
                         fall_ps: get("f").filter(|x| *x > 0.0).map(|x| x * 1e12),
                         out_high: get("xh"),
@@ -372,7 +380,8 @@ pub fn check_cell(cell_dir: &Path, out: &Path) -> Result<FlipReport> {
     src.build()?.write_views(&src.short_name, &dir)?;
     let top = format!("gatelabs__{}", src.short_name);
     let ex = crate::signoff::extract(&dir.join(format!("{}.gds", src.short_name)), &top, &dir.join("extract"), Duration::from_secs(180))?;
-    check_shifter(&ex.rc_spice, &top, &ShifterPins::default(), &Sweep::full(), &dir.join("sim"))
+    let down = crate::domain::output_on_low_supply(&crate::symbolic::read(&src.view("sym"))?);
+    check_shifter(&ex.rc_spice, &top, &ShifterPins { down, ..ShifterPins::default() }, &Sweep::full(), &dir.join("sim"))
 }
 
 pub fn run_command(args: &CrossingArgs) -> Result<()> {
@@ -404,14 +413,14 @@ mod tests {
     use super::*;
 
     fn point(rise: Option<f64>, high: f64) -> FlipPoint {
-        FlipPoint { process: "ss", temperature_c: -40.0, low_volts: 1.0, rise_ps: rise, fall_ps: Some(10.0), out_high: Some(high), out_low: Some(0.01), static_high_na: Some(1.0), static_low_na: Some(0.5) }
+        FlipPoint { process: "ss", temperature_c: -40.0, low_volts: 1.0, out_volts: 1.8, rise_ps: rise, fall_ps: Some(10.0), out_high: Some(high), out_low: Some(0.01), static_high_na: Some(1.0), static_low_na: Some(0.5) }
     }
 
     #[test]
     fn a_missing_flip_or_a_weak_level_fails() {
-        assert!(point(Some(100.0), 1.8).problems(1.8).is_empty());
-        assert!(point(None, 1.8).problems(1.8)[0].contains("never rose"));
-        assert!(point(Some(100.0), 1.5).problems(1.8)[0].contains("high level"));
+        assert!(point(Some(100.0), 1.8).problems().is_empty());
+        assert!(point(None, 1.8).problems()[0].contains("never rose"));
+        assert!(point(Some(100.0), 1.5).problems()[0].contains("high level"));
         let r = FlipReport { high_volts: 1.8, points: vec![point(Some(100.0), 1.8), point(Some(300.0), 1.8)] };
         assert!(r.passed());
         assert_eq!(r.worst_flip().unwrap().0, 300.0);

@@ -60,6 +60,13 @@ fn carries(s: &Strip, net: &str) -> bool {
     s.diff.iter().any(|d| d.net() == Some(net))
 }
 
+/// True when an output pin of `cell` is pulled up from VDDL (a down-shifter: its output
+/// lives in the low domain), false when the outputs are in the VPWR domain.
+pub fn output_on_low_supply(cell: &SymbolicCell) -> bool {
+    let outputs: Vec<&str> = cell.pins.iter().zip(&cell.directions).filter(|(_, d)| **d == crate::symbolic::PinDirection::Output).map(|(p, _)| p.as_str()).collect();
+    cell.strips.iter().filter(|s| !s.device.is_n() && carries(s, VDDL_NET)).any(|s| outputs.iter().any(|o| carries(s, o)))
+}
+
 /// Centre y of a tap in `row`'s p zone: as near the middle rail as its met1 pad may go.
 fn tap_y(t: &Template, row: usize) -> i64 {
     let local_rail = crate::tech::unithd().height;
@@ -296,6 +303,14 @@ mod tests {
         assert!(e.1.contains("VPB well"), "{e:?}");
         let near_edge = "cell gatelabs__t\ntemplate double\nstrip n w=0.42 row=1 : VGND A X\nstrip p w=0.64 row=1 : VDDL A X\n";
         assert!(planned(near_edge).unwrap_err().1.contains("cell edge"));
+    }
+
+    #[test]
+    fn a_down_shifter_is_told_from_an_up_shifter() {
+        let down = symbolic::parse(SHIFTER, Path::new("t.sym")).unwrap();
+        assert!(output_on_low_supply(&down), "X is on the VDDL pfet in SHIFTER");
+        let c = symbolic::parse(&SHIFTER.replace("VDDL A X", "VDDL A XB").replace("VGND A X\n", "VGND A XB\n"), Path::new("t.sym")).unwrap();
+        assert!(!output_on_low_supply(&c));
     }
 
     #[test]

@@ -263,7 +263,8 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
     }
     // A level shifter (kit attributes): inputs in the low domain, outputs on the main rail.
     if let Some(l) = &s.low_power {
-        writeln!(t, "        is_level_shifter : true;\n        level_shifter_type : \"LH\";")?;
+        let kind = if s.low_output { "HL" } else { "LH" };
+        writeln!(t, "        is_level_shifter : true;\n        level_shifter_type : \"{kind}\";")?;
         writeln!(t, "        pg_pin (\"{l}\") {{\n            pg_type : \"primary_power\";\n            voltage_name : \"{l}\";\n        }}")?;
     }
     for (pin, pg_type, bias) in [
@@ -287,10 +288,16 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         writeln!(t, "        }}")?;
     }
     let related_to = |power: &str| format!("            related_power_pin : \"{power}\";\n            related_ground_pin : \"{}\";", s.ground);
-    let related = related_to(&s.power);
+    // An up-shifter's inputs are in the low domain, a down-shifter's outputs.
+    let (input_power, output_power) = match &s.low_power {
+        Some(l) if s.low_output => (s.power.as_str(), l.as_str()),
+        Some(l) => (l.as_str(), s.power.as_str()),
+        None => (s.power.as_str(), s.power.as_str()),
+    };
+    let related = related_to(output_power);
     let input_related = match &s.low_power {
-        Some(l) => format!("{}\n            input_signal_level : \"{l}\";\n            level_shifter_data_pin : true;", related_to(l)),
-        None => related.clone(),
+        Some(_) => format!("{}\n            input_signal_level : \"{input_power}\";\n            level_shifter_data_pin : true;", related_to(input_power)),
+        None => related_to(input_power),
     };
     let isolation = spec.inputs.iter().any(|p| p == ISOLATION_ENABLE_PIN);
     if isolation {

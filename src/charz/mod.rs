@@ -56,6 +56,9 @@ pub struct SupplyPins {
     /// The cell taps its nwell to `power` inside (no separate nwell pin).
     #[serde(default)]
     pub nwell_tied: bool,
+    /// A down-shifter: the outputs are in the `low_power` domain, the inputs on `power`.
+    #[serde(default)]
+    pub low_output: bool,
 }
 
 impl SupplyPins {
@@ -78,6 +81,7 @@ impl Default for SupplyPins {
             pwell: "VNB".into(),
             low_power: None,
             nwell_tied: false,
+            low_output: false,
         }
     }
 }

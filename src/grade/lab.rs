@@ -7,6 +7,7 @@
 //! cell = "gatelabs__tg_1"
 //! # template = "unithd"  # or "double"
 //! # low_supply_volts = 1.0  # level shifters: VDDL, which the inputs swing to
+//! # down_shifter = true     # ... unless the outputs are in the VDDL domain instead
 //! netlist = "../../cells/tg_1/tg_1.cdl"
 //! model = "../../cells/tg_1/tg_1.v"
 //! inputs = ["A", "EN", "EN_B"]
@@ -74,6 +75,8 @@ struct LabFile {
     complements: BTreeMap<String, String>,
     #[serde(default)]
     low_supply_volts: Option<f64>,
+    #[serde(default)]
+    down_shifter: bool,
 }
 
 /// A loaded, checked lab.
@@ -94,8 +97,10 @@ pub struct Lab {
     pub netlist: PathBuf,
     /// Verilog model, the source of expected outputs.
     pub model: PathBuf,
-    /// A level shifter's low supply (the `VDDL` port), V: the inputs swing to it.
+    /// A level shifter's low supply (the `VDDL` port), V: the inputs swing to it ...
     pub low_supply_volts: Option<f64>,
+    /// ... unless this is a down-shifter, whose outputs swing to it instead.
+    pub down_shifter: bool,
 }
 
 /// The labs folder shipped with the project.
@@ -124,6 +129,7 @@ impl Lab {
             netlist: dir.join(raw.netlist),
             model: dir.join(raw.model),
             low_supply_volts: raw.low_supply_volts,
+            down_shifter: raw.down_shifter,
             dir,
         };
         lab.validate().with_context(|| format!("{}", file.display()))?;
@@ -239,6 +245,7 @@ mod tests {
             netlist: PathBuf::new(),
             model: PathBuf::new(),
             low_supply_volts: None,
+            down_shifter: false,
         }
     }
 

@@ -84,7 +84,7 @@ pub fn simulate(
                 let at_ps = (k + 1) as f64 * HOLD_NS * 1000.0 - SAMPLE_BEFORE_END_PS;
                 writeln!(session, "meas tran {name} find v({}) at={at_ps}p", output_node(&output.name))?;
                 writeln!(session, "echo \"{MARKER} {} {k} {} $&{name}\"", corner.name(), output.name)?;
-                let vdd = corner.supply_volts;
+                let vdd = output_supply(lab, &corner);
                 let limit_volts = if *want == '0' { output.vol_max * vdd } else { output.voh_min * vdd };
                 planned.push(Sample {
                     corner: corner.name(),
@@ -116,6 +116,14 @@ pub fn simulate(
         })
         .collect();
     Ok(SimReport { samples, errors: error_lines(&run.text()), seconds: run.seconds })
+}
+
+/// The supply an output swings to: VPWR, or a down-shifter's low supply.
+fn output_supply(lab: &Lab, corner: &Corner) -> f64 {
+    match lab.low_supply_volts {
+        Some(v) if lab.down_shifter => v,
+        _ => corner.supply_volts,
+    }
 }
 
 fn input_node(pin: &str) -> String {
@@ -162,13 +170,13 @@ fn circuit(netlist: &Path, instance: &[String], lab: &Lab, expected: &[ExpectedV
     writeln!(c, ".include \"{}\"", netlist.display())?;
     writeln!(c, ".temp {}", corner.temperature_c)?;
     writeln!(c, "vsupply vpwr 0 {vdd}")?;
-    // A level shifter's inputs come from its low domain.
+    // An up-shifter's inputs come from its low domain, a down-shifter's from VPWR.
+    if let Some(v) = lab.low_supply_volts {
+        writeln!(c, "vlow {LOW_SUPPLY_NODE} 0 {v}")?;
+    }
     let high = match lab.low_supply_volts {
-        Some(v) => {
-            writeln!(c, "vlow {LOW_SUPPLY_NODE} 0 {v}")?;
-            v
-        }
-        None => vdd,
+        Some(v) if !lab.down_shifter => v,
+        _ => vdd,
     };
     for (i, pin) in lab.inputs.iter().enumerate() {
         let level = |k: usize| if expected[k].inputs[i] { high } else { 0.0 };

@@ -271,7 +271,8 @@ pub fn prepare(view: CellView, build_root: &Path) -> Result<PreparedCell> {
         EXTRACT_LIMIT,
     )
     .with_context(|| format!("extracting {}", view.short))?;
-    let supplies = SupplyPins::for_pins(&ext.pins);
+    let mut supplies = SupplyPins::for_pins(&ext.pins);
+    supplies.low_output = crate::domain::output_on_low_supply(&symbolic::read(&view.sources.view("sym"))?);
     let mut cell = PreparedCell {
         view,
         gds,

@@ -24,7 +24,7 @@ impl Check for Contention {
             return Outcome::pass("not a level shifter: nothing to check");
         }
         let dir = ctx.work_dir.join("contention");
-        let report = match check_shifter(&extraction.rc_spice, &ctx.lab.cell, &ShifterPins::default(), &Sweep::full(), &dir) {
+        let report = match check_shifter(&extraction.rc_spice, &ctx.lab.cell, &ShifterPins { down: ctx.lab.down_shifter, ..ShifterPins::default() }, &Sweep::full(), &dir) {
             Ok(r) => r,
             Err(e) => return Outcome::fail(format!("cannot run the flip sweep: {e:#}")),
         };
@@ -38,7 +38,7 @@ impl Check for Contention {
             return Outcome::pass(format!("flips both ways with full swing at all {} points; {worst}", report.points.len())).with_file(table);
         }
         let failures = report.failures();
-        let bad_points = report.points.iter().filter(|p| !p.problems(report.high_volts).is_empty()).count();
+        let bad_points = report.points.iter().filter(|p| !p.problems().is_empty()).count();
         let mut details: Vec<String> = failures.iter().take(SHOWN_PROBLEMS).cloned().collect();
         if failures.len() > SHOWN_PROBLEMS {
             details.push(format!("... and {} more", failures.len() - SHOWN_PROBLEMS));
