@@ -9,6 +9,7 @@
 //! One ngspice session per process (models loaded once), processes in parallel.
 use crate::charz::corner::{Corner, Process};
 use crate::charz::deck::{model_includes, SPICEINIT};
+use crate::signoff::extract::subckt_pins;
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -169,23 +170,6 @@ impl FlipReport {
         }
         s
     }
-}
-
-/// The `.subckt` pin list of `top` in a SPICE netlist.
-fn subckt_pins(text: &str, top: &str) -> Option<Vec<String>> {
-    let mut lines = text.lines().map(str::trim);
-    let head = lines.find(|l| {
-        let mut w = l.split_whitespace();
-        w.next().is_some_and(|k| k.eq_ignore_ascii_case(".subckt")) && w.next() == Some(top)
-    })?;
-    let mut pins: Vec<String> = head.split_whitespace().skip(2).map(String::from).collect();
-    for l in lines.by_ref() {
-        match l.strip_prefix('+') {
-            Some(rest) => pins.extend(rest.split_whitespace().map(String::from)),
-            None => break,
-        }
-    }
-    Some(pins)
 }
 
 fn measure_tag(p: Process, t: f64, v: f64) -> String {
@@ -428,11 +412,10 @@ mod tests {
     }
 
     #[test]
-    fn measures_and_pins_are_read() {
+    fn measures_are_read() {
         let m = measures("r_ss_n40_10          =  5.502119e-09 targ=  6.5e-09 trig=  1.0e-09\nError: measure  f_ss_n40_10  trig(TARG) : out of interval\n");
         assert_eq!(m.len(), 1);
         assert!((m["r_ss_n40_10"] - 5.502119e-9).abs() < 1e-15);
-        let pins = subckt_pins("* x\n.subckt gatelabs__lsup_1 VGND VPWR\n+ VDDL A X\nX0 a b c d m\n", "gatelabs__lsup_1").unwrap();
-        assert_eq!(pins, ["VGND", "VPWR", "VDDL", "A", "X"]);
+
     }
 }

@@ -478,9 +478,24 @@ fn opensta_times_a_netlist_of_our_cells() {
                 .lines()
                 .find(|l| l.trim_start().starts_with(&format!("{pin} input (")))
                 .unwrap_or_else(|| panic!("no load pin {pin}:\n{text}"));
+            // OpenSTA prints 5 decimals (lo-hi, or one value when they agree); a value
+            // on a rounding boundary (0.0019950) may print either way, so compare the
+            // printed numbers with our values to the printed precision.
             let shown = format!("{lo:.5}-{hi:.5}");
+            let printed: Vec<f64> = line
+                .rsplit(' ')
+                .next()
+                .unwrap_or_default()
+                .split('-')
+                .filter_map(|v| v.parse().ok())
+                .collect();
+            let (plo, phi) = match printed[..] {
+                [one] => (one, one),
+                [a, b] => (a, b),
+                _ => panic!("{pin}: no capacitance in {line:?}"),
+            };
             assert!(
-                line.ends_with(&shown) || (lo == hi && line.ends_with(&format!("{lo:.5}"))),
+                (plo - lo).abs() <= 0.5e-5 + 1e-12 && (phi - hi).abs() <= 0.5e-5 + 1e-12,
                 "{pin}: expected capacitance {shown} (rise/fall from our library) in {line:?}"
             );
         } else {

@@ -42,6 +42,16 @@ ss 125 C with every input vector, compared with the lab's Verilog model run in i
 `--json` for machines; exit status 0 only when every check passes. About 6 s per
 submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
 
+## The M3 labs: crossing supply domains
+
+Five labs in the double-height frame (site `gatelabs_dbl`, 5.44 um; VDDL on met2): `lsup_1`
+and `lsup_2` (DCVSL up-shifters from VDDL 1.0-1.8 V into VPWR 1.8 V), `lsdn_1`
+(down-shifter), `isolo_1` / `isohi_1` (isolation cells clamping to 0 / 1 while SLEEP is
+high); `lsiso_1` is not drawn yet. Shifter labs add a `contention` check: the output must flip both ways at ss/tt/ff,
+-40/27/125 C and VDDL 1.0-1.8 V on the extracted R+C netlist (`gatelabs crossing
+cells/lsup_1` runs the same sweep and prints flip times and static current). Measurements
+and what is left: `docs/m3.md`.
+
 ## Layout of the repository
 
 - `cells/<cell>/<cell>.<view>`: every view of a cell in one folder, like the kit's tree:
@@ -61,7 +71,7 @@ submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
   on the extracted netlists; `make temps` regenerates all nine corners.
 - `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
   cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`).
-- `docs/`: measurements (`m1.md`) and benchmark reports (`bench/`).
+- `docs/`: measurements (`m1.md`, `m3.md`) and benchmark reports (`bench/`).
 
 ## The template
 
@@ -69,5 +79,6 @@ Height 2.72 um, site `unithd` 0.46 um, met1 rails 0.48 um with li1 strips under 
 signal pins on li1, `areaid.standardc` on every cell, tapless (use the kit's tap cells).
 Devices are `nfet_01v8` and `pfet_01v8_hvt`. Gates sit on a 0.48 um pitch with a
 diffusion-contact column between neighbours; gate contacts share one band between the
-n and p strips. A double-height template (ground on both outer rails, high supply in the
-middle, VDDL on met2, own SITE) is defined in `src/tech.rs` for the domain-crossing labs.
+n and p strips. The double-height template of the domain-crossing labs (ground on both outer rails, high
+supply in the middle, VDDL on met2, own SITE `gatelabs_dbl`) is in `src/tech.rs`; the
+VDDL well island, its tap and the met2 drops are drawn by `src/domain.rs`.

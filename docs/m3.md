@@ -37,6 +37,7 @@ bottom VGND rail: inv_1, nand2_1, nor2_1, buf_1, a21oi_1) and one above.
 | lsup_2 | lsup_1 with a two-finger output inverter | 7.82 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
 | isolo_1 | X = A & !SLEEP | 2.30 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
 | isohi_1 | X = A \| SLEEP | 2.30 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
+| lsdn_1 | X = A, A from VPWR, X in VDDL | 5.06 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
 
 Checks shown to bite (tests/m3_lsup.rs): the lsup_1 layout against a reference whose input
 inverter runs on VPWR does not match (VDDL is told apart); a poly strip just below the
@@ -111,6 +112,61 @@ with VDDL 1.0 V. The slow edge is AB rising: the VDDL inverter's hvt pfet sees o
 lsup_1 is under 1.2 ns. Worst static current: lsup_1 1.09 nA, lsup_2 1.80 nA (both VDDH
 at ff 125 C), kit 18.2 nA (VDDL at ss -40 C, VDDL 1.0 V).
 
+lsdn_1 (`gatelabs crossing cells/lsdn_1`; the input steps 0 to VDDH, X judged against
+VDDL): all 45 points pass. Worst flip 27.3 ns (X rising, ss -40 C, VDDL 1.0 V: the
+second inverter's hvt pfet with 1.0 V of gate drive), 1.4 ns from VDDL 1.2 V up. At that
+one point X is still rising at the end of the hold (0.952 V of 1.0 V, above the 90 %
+line), so its 108 nA "static" VDDL current is the tail of the transition; everywhere
+else static current is under 1 nA.
+
+| process | T (C) | VDDL (V) | rise (ps) | fall (ps) | X high (V) | X low (V) | static VDDH (nA) | static VDDL (nA) |
+|---|---|---|---|---|---|---|---|---|
+| ss | -40 | 1.0 | 27287 | 13423 | 0.952 | 0.000 | -0.00 | 107.79 |
+| ss | -40 | 1.2 | 1378 | 842 | 1.200 | 0.000 | -0.00 | 0.00 |
+| ss | -40 | 1.4 | 433 | 316 | 1.400 | 0.000 | 0.00 | 0.00 |
+| ss | -40 | 1.6 | 262 | 203 | 1.600 | 0.000 | 0.00 | 0.00 |
+| ss | -40 | 1.8 | 203 | 157 | 1.800 | 0.000 | 0.00 | 0.00 |
+| ss | 27 | 1.0 | 2951 | 2006 | 1.000 | 0.000 | -0.00 | 0.00 |
+| ss | 27 | 1.2 | 655 | 526 | 1.200 | 0.000 | 0.00 | 0.00 |
+| ss | 27 | 1.4 | 338 | 288 | 1.400 | 0.000 | 0.00 | 0.00 |
+| ss | 27 | 1.6 | 240 | 205 | 1.600 | 0.000 | 0.00 | 0.00 |
+| ss | 27 | 1.8 | 198 | 165 | 1.800 | 0.000 | -0.00 | 0.01 |
+| ss | 125 | 1.0 | 776 | 852 | 1.000 | 0.000 | 0.00 | 0.02 |
+| ss | 125 | 1.2 | 396 | 413 | 1.200 | 0.000 | 0.00 | 0.03 |
+| ss | 125 | 1.4 | 275 | 274 | 1.400 | 0.000 | -0.00 | 0.03 |
+| ss | 125 | 1.6 | 221 | 212 | 1.600 | 0.000 | 0.00 | 0.03 |
+| ss | 125 | 1.8 | 194 | 177 | 1.800 | 0.000 | 0.00 | 0.03 |
+| tt | -40 | 1.0 | 6803 | 3450 | 1.000 | 0.000 | 0.00 | 0.00 |
+| tt | -40 | 1.2 | 725 | 464 | 1.200 | 0.000 | -0.00 | 0.00 |
+| tt | -40 | 1.4 | 312 | 227 | 1.400 | 0.000 | 0.00 | 0.00 |
+| tt | -40 | 1.6 | 210 | 159 | 1.600 | 0.000 | 0.00 | 0.00 |
+| tt | -40 | 1.8 | 170 | 128 | 1.800 | 0.000 | 0.00 | 0.01 |
+| tt | 27 | 1.0 | 1263 | 908 | 1.000 | 0.000 | -0.00 | 0.00 |
+| tt | 27 | 1.2 | 426 | 342 | 1.200 | 0.000 | 0.00 | 0.00 |
+| tt | 27 | 1.4 | 255 | 212 | 1.400 | 0.000 | 0.00 | 0.00 |
+| tt | 27 | 1.6 | 193 | 160 | 1.600 | 0.000 | 0.00 | 0.00 |
+| tt | 27 | 1.8 | 164 | 132 | 1.800 | 0.000 | -0.00 | 0.01 |
+| tt | 125 | 1.0 | 493 | 513 | 1.000 | 0.000 | -0.00 | 0.04 |
+| tt | 125 | 1.2 | 293 | 288 | 1.200 | 0.000 | 0.00 | 0.05 |
+| tt | 125 | 1.4 | 217 | 205 | 1.400 | 0.000 | 0.00 | 0.05 |
+| tt | 125 | 1.6 | 180 | 164 | 1.600 | 0.000 | -0.00 | 0.06 |
+| tt | 125 | 1.8 | 160 | 141 | 1.800 | 0.000 | 0.00 | 0.07 |
+| ff | -40 | 1.0 | 1904 | 1063 | 1.000 | 0.000 | 0.00 | 0.00 |
+| ff | -40 | 1.2 | 435 | 292 | 1.200 | 0.000 | 0.00 | 0.00 |
+| ff | -40 | 1.4 | 240 | 173 | 1.400 | 0.000 | 0.00 | 0.00 |
+| ff | -40 | 1.6 | 178 | 130 | 1.600 | 0.000 | -0.00 | 0.00 |
+| ff | -40 | 1.8 | 150 | 108 | 1.800 | 0.000 | 0.00 | 0.01 |
+| ff | 27 | 1.0 | 650 | 501 | 1.000 | 0.000 | 0.00 | 0.00 |
+| ff | 27 | 1.2 | 307 | 244 | 1.200 | 0.000 | 0.00 | 0.00 |
+| ff | 27 | 1.4 | 209 | 167 | 1.400 | 0.000 | 0.00 | 0.00 |
+| ff | 27 | 1.6 | 168 | 132 | 1.600 | 0.000 | 0.00 | 0.01 |
+| ff | 27 | 1.8 | 147 | 113 | 1.800 | 0.000 | 0.00 | 0.01 |
+| ff | 125 | 1.0 | 358 | 357 | 1.000 | 0.000 | -0.00 | 0.30 |
+| ff | 125 | 1.2 | 243 | 224 | 1.200 | 0.000 | 0.00 | 0.39 |
+| ff | 125 | 1.4 | 192 | 169 | 1.400 | 0.000 | 0.00 | 0.50 |
+| ff | 125 | 1.6 | 165 | 140 | 1.600 | 0.000 | 0.00 | 0.65 |
+| ff | 125 | 1.8 | 150 | 122 | 1.800 | 0.000 | -0.00 | 0.84 |
+
 The damaged copy (tests/m3_lsup.rs, and the grader case `weak_pulldown`): the input nfets
 narrowed from 0.65 to 0.42 um. It never flips at ss -40 C and ss 27 C with VDDL 1.0 V
 (at ss 27 C it sits between the rails drawing 31 uA from VDDH): the check fails. It still
@@ -119,9 +175,10 @@ passes the grader's two-corner simulation, which grades ss at VPWR 1.6 V.
 ## Labs
 
 `labs/<cell>/` (lab.toml, skeleton.sym, skeleton.route, README.md) for lsup_1, lsup_2,
-isolo_1 and isohi_1; grader cases in `tests/cases/<cell>/cases.toml`, run by
+lsdn_1, isolo_1 and isohi_1; grader cases in `tests/cases/<cell>/cases.toml`, run by
 `tests/grade_cases.rs`. Grader additions: `low_supply_volts` in lab.toml (VDDL driven at
-that voltage, inputs swing to it; 1.0 V for the shifters), DRC beside kit rows for
+that voltage, inputs swing to it; 1.0 V for the shifters; with `down_shifter` the inputs
+swing to VPWR and the outputs are judged against VDDL), DRC beside kit rows for
 double-height submissions, and a `contention` check (the sweep above; other labs pass it
 with "not a level shifter").
 
@@ -131,13 +188,15 @@ with "not a level shifter").
   the skeleton fails lvs, sim and contention.
 - isolo_1: the planted M3 fault `swapped_enable` (data and isolation enable swapped,
   X = SLEEP & !A) fails lvs (`pin: layout SLEEP vs reference A`) and sim (4 of 8 levels).
-- lsup_2, isohi_1: reference passes; skeleton fails lvs and sim.
+- lsup_2, lsdn_1, isohi_1: reference passes; skeleton fails lvs and sim (and
+  contention for the shifters).
 
 ## Liberty
 
 `make temps` writes every cell at the nine corners. Level shifters (a VDDL pin) carry, as
 the kit writes them for lpflow_lsbuf: `voltage_map ("VDDL", ...)`, `is_level_shifter`,
-`level_shifter_type : "LH"`, `pg_pin ("VDDL")` primary_power, `std_cell_main_rail` on
+`level_shifter_type` (`"LH"`, or `"HL"` for lsdn_1, whose input then relates to VPWR and
+output to VDDL), `pg_pin ("VDDL")` primary_power, `std_cell_main_rail` on
 VPWR, and on the input `input_signal_level : "VDDL"`, `level_shifter_data_pin`,
 `related_power_pin : "VDDL"`; the output's `power_down_function` includes `!VDDL`.
 Isolation cells (an input named SLEEP, like the kit's lpflow_inputiso cells):
@@ -148,7 +207,7 @@ supply voltage; the VDDL range is covered by the sweep above. OpenSTA reads ever
 
 ## Not done
 
-- lsdn_1 (down-shifter) and lsiso_1 (up-shifter with enable clamp): not drawn.
+- lsiso_1 (up-shifter with enable clamp): not drawn.
 - blocks/domains (item 6: M3 cells among kit cells with a met2 VDDL strap, placed and
   routed, merged GDS signed off): not started.
 - No lvt devices: the lsup cells flip at every point with nfet_01v8 inputs.
