@@ -23,7 +23,7 @@ fn the_reference_passes_with_exit_status_zero_and_reports_json() {
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
     let grade: serde_json::Value = serde_json::from_slice(&run.stdout).unwrap();
     let checks = grade["checks"].as_array().unwrap();
-    assert_eq!(checks.len(), 7);
+    assert_eq!(checks.len(), gatelabs::grade::checks::names().len());
     assert!(checks.iter().all(|c| c["passed"] == true && c["score"] == 1.0), "{grade:#}");
 }
 
@@ -45,7 +45,7 @@ fn a_folder_is_graded_into_a_gradebook_and_fails_when_one_submission_fails() {
     let csv = std::fs::read_to_string(dir.join("gradebook.csv")).expect("gradebook beside the folder");
     let rows: Vec<&str> = csv.lines().collect();
     assert_eq!(rows[0], "submission,build,template,drc_magic,drc_klayout,extract,lvs,sim,contention,total,passed");
-    assert_eq!(rows[1], "alice,1.00,1.00,1.00,1.00,1.00,1.00,1.00,7.00,true");
-    assert_eq!(rows[2], "bob,0.00,0.00,0.00,0.00,0.00,0.00,0.00,0.00,false");
+    assert_eq!(rows[1], "alice,1.00,1.00,1.00,1.00,1.00,1.00,1.00,1.00,8.00,true");
+    assert_eq!(rows[2], "bob,0.00,0.00,0.00,0.00,0.00,0.00,0.00,0.00,0.00,false");
     assert!(rows[3].starts_with("carol.gds,0.00,"), "{csv}");
 }
