@@ -54,11 +54,13 @@ pub struct ShifterPins {
     pub high_supply: String,
     /// A down-shifter: input in the VDDH domain, output in the VDDL domain.
     pub down: bool,
+    /// Other inputs, tied to ground during the sweep (an isolation enable off).
+    pub held_low: Vec<String>,
 }
 
 impl Default for ShifterPins {
     fn default() -> Self {
-        ShifterPins { input: "A".into(), output: "X".into(), low_supply: crate::tech::VDDL_NET.into(), high_supply: "VPWR".into(), down: false }
+        ShifterPins { input: "A".into(), output: "X".into(), low_supply: crate::tech::VDDL_NET.into(), high_supply: "VPWR".into(), down: false, held_low: Vec::new() }
     }
 }
 
@@ -191,6 +193,7 @@ fn deck(netlist: &Path, top: &str, pins: &[String], roles: &ShifterPins, sweep: 
             p if p == roles.output => "x",
             p if p == roles.low_supply => "vl",
             p if p == roles.high_supply || p == "VPB" => "vh",
+            p if roles.held_low.iter().any(|h| h == p) => "0",
             "VGND" | "VNB" => "0",
             other => bail!("{}: pin `{other}` of {top} has no role in the shifter test bench", netlist.display()),
         });
@@ -364,8 +367,10 @@ pub fn check_cell(cell_dir: &Path, out: &Path) -> Result<FlipReport> {
     src.build()?.write_views(&src.short_name, &dir)?;
     let top = format!("gatelabs__{}", src.short_name);
     let ex = crate::signoff::extract(&dir.join(format!("{}.gds", src.short_name)), &top, &dir.join("extract"), Duration::from_secs(180))?;
-    let down = crate::domain::output_on_low_supply(&crate::symbolic::read(&src.view("sym"))?);
-    check_shifter(&ex.rc_spice, &top, &ShifterPins { down, ..ShifterPins::default() }, &Sweep::full(), &dir.join("sim"))
+    let sym = crate::symbolic::read(&src.view("sym"))?;
+    let mut roles = ShifterPins { down: crate::domain::output_on_low_supply(&sym), ..ShifterPins::default() };
+    roles.held_low = sym.pins.iter().zip(&sym.directions).filter(|(p, d)| **d == crate::symbolic::PinDirection::Input && **p != roles.input).map(|(p, _)| p.clone()).collect();
+    check_shifter(&ex.rc_spice, &top, &roles, &Sweep::full(), &dir.join("sim"))
 }
 
 pub fn run_command(args: &CrossingArgs) -> Result<()> {

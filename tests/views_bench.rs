@@ -40,6 +40,10 @@ fn cells(build: &Path) -> Vec<(PreparedCell, &'static str)> {
                     .and_then(|t| lef_size(&t))
                     .unwrap_or((0.0, 2.72));
                 let short = view.short.clone();
+                let cdl_pins = std::fs::read_to_string(&cdl)
+                    .ok()
+                    .and_then(|t| gatelabs::signoff::extract::subckt_pins(&t, &view.name))
+                    .unwrap_or_default();
                 let mut cell = PreparedCell {
                     gds: PathBuf::new(),
                     lef: PathBuf::new(),
@@ -49,6 +53,7 @@ fn cells(build: &Path) -> Vec<(PreparedCell, &'static str)> {
                     view,
                     width_um,
                     height_um,
+                    supplies: gatelabs::charz::SupplyPins::for_pins(&cdl_pins),
                     seconds: 0.0,
                 };
                 cell.write_charz_netlists(&build.join("views").join(short))

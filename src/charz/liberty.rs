@@ -313,6 +313,8 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
             let role = if cap.pin == ISOLATION_ENABLE_PIN { "enable" } else { "data" };
             writeln!(t, "            isolation_cell_{role}_pin : true;")?;
         }
+        // An isolation enable comes from the always-on (main) domain, even on a shifter.
+        let input_related = if cap.pin == ISOLATION_ENABLE_PIN { related_to(&s.power) } else { input_related.clone() };
         writeln!(t, "            capacitance : {};", number(cap.average_pf()))?;
         writeln!(
             t,

@@ -8,6 +8,7 @@
 //! # template = "unithd"  # or "double"
 //! # low_supply_volts = 1.0  # level shifters: VDDL, which the inputs swing to
 //! # down_shifter = true     # ... unless the outputs are in the VDDL domain instead
+//! # high_inputs = ["SLEEP"] # inputs on VPWR even so (an isolation enable)
 //! netlist = "../../cells/tg_1/tg_1.cdl"
 //! model = "../../cells/tg_1/tg_1.v"
 //! inputs = ["A", "EN", "EN_B"]
@@ -77,6 +78,8 @@ struct LabFile {
     low_supply_volts: Option<f64>,
     #[serde(default)]
     down_shifter: bool,
+    #[serde(default)]
+    high_inputs: Vec<String>,
 }
 
 /// A loaded, checked lab.
@@ -101,6 +104,9 @@ pub struct Lab {
     pub low_supply_volts: Option<f64>,
     /// ... unless this is a down-shifter, whose outputs swing to it instead.
     pub down_shifter: bool,
+    /// Inputs that swing to VPWR in a level-shifter lab all the same (an isolation enable);
+    /// the contention sweep holds them at 0.
+    pub high_inputs: Vec<String>,
 }
 
 /// The labs folder shipped with the project.
@@ -130,6 +136,7 @@ impl Lab {
             model: dir.join(raw.model),
             low_supply_volts: raw.low_supply_volts,
             down_shifter: raw.down_shifter,
+            high_inputs: raw.high_inputs,
             dir,
         };
         lab.validate().with_context(|| format!("{}", file.display()))?;
@@ -246,6 +253,7 @@ mod tests {
             model: PathBuf::new(),
             low_supply_volts: None,
             down_shifter: false,
+            high_inputs: Vec::new(),
         }
     }
 

@@ -179,7 +179,8 @@ fn circuit(netlist: &Path, instance: &[String], lab: &Lab, expected: &[ExpectedV
         _ => vdd,
     };
     for (i, pin) in lab.inputs.iter().enumerate() {
-        let level = |k: usize| if expected[k].inputs[i] { high } else { 0.0 };
+        let top = if lab.high_inputs.contains(pin) { vdd } else { high };
+        let level = |k: usize| if expected[k].inputs[i] { top } else { 0.0 };
         let mut points = format!("0 {}", level(0));
         for k in 1..expected.len() {
             let t_ps = k as f64 * HOLD_NS * 1000.0;

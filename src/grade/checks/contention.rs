@@ -24,7 +24,7 @@ impl Check for Contention {
             return Outcome::pass("not a level shifter: nothing to check");
         }
         let dir = ctx.work_dir.join("contention");
-        let report = match check_shifter(&extraction.rc_spice, &ctx.lab.cell, &ShifterPins { down: ctx.lab.down_shifter, ..ShifterPins::default() }, &Sweep::full(), &dir) {
+        let report = match check_shifter(&extraction.rc_spice, &ctx.lab.cell, &ShifterPins { down: ctx.lab.down_shifter, held_low: ctx.lab.high_inputs.clone(), ..ShifterPins::default() }, &Sweep::full(), &dir) {
             Ok(r) => r,
             Err(e) => return Outcome::fail(format!("cannot run the flip sweep: {e:#}")),
         };

@@ -1,0 +1,13 @@
+# Grader cases of lab lsiso_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+
+[[case]]
+name = "reference"
+submission = "../../../cells/lsiso_1"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+
+# The unfinished skeleton handed to students: no wiring.
+[[case]]
+name = "skeleton"
+submission = "../../../labs/lsiso_1"
+fails = ["lvs", "sim", "contention"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
