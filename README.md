@@ -44,10 +44,10 @@ submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
 
 ## The M3 labs: crossing supply domains
 
-Five labs in the double-height frame (site `gatelabs_dbl`, 5.44 um; VDDL on met2): `lsup_1`
-and `lsup_2` (DCVSL up-shifters from VDDL 1.0-1.8 V into VPWR 1.8 V), `lsdn_1`
-(down-shifter), `isolo_1` / `isohi_1` (isolation cells clamping to 0 / 1 while SLEEP is
-high); `lsiso_1` is not drawn yet. Shifter labs add a `contention` check: the output must flip both ways at ss/tt/ff,
+Six labs in the double-height frame (site `gatelabs_dbl`, 5.44 um; VDDL on met2): `lsup_1`
+and `lsup_2` (DCVSL up-shifters from VDDL 1.0-1.8 V into VPWR 1.8 V), `lsiso_1` (the
+up-shifter with an isolation clamp), `lsdn_1` (down-shifter), `isolo_1` / `isohi_1`
+(isolation cells clamping to 0 / 1 while SLEEP is high). Shifter labs add a `contention` check: the output must flip both ways at ss/tt/ff,
 -40/27/125 C and VDDL 1.0-1.8 V on the extracted R+C netlist (`gatelabs crossing
 cells/lsup_1` runs the same sweep and prints flip times and static current). Measurements
 and what is left: `docs/m3.md`.

@@ -38,6 +38,7 @@ bottom VGND rail: inv_1, nand2_1, nor2_1, buf_1, a21oi_1) and one above.
 | isolo_1 | X = A & !SLEEP | 2.30 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
 | isohi_1 | X = A \| SLEEP | 2.30 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
 | lsdn_1 | X = A, A from VPWR, X in VDDL | 5.06 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
+| lsiso_1 | X = A & !SLEEP, A from VDDL, SLEEP on VPWR | 7.82 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
 
 Checks shown to bite (tests/m3_lsup.rs): the lsup_1 layout against a reference whose input
 inverter runs on VPWR does not match (VDDL is told apart); a poly strip just below the
@@ -112,6 +113,9 @@ with VDDL 1.0 V. The slow edge is AB rising: the VDDL inverter's hvt pfet sees o
 lsup_1 is under 1.2 ns. Worst static current: lsup_1 1.09 nA, lsup_2 1.80 nA (both VDDH
 at ff 125 C), kit 18.2 nA (VDDL at ss -40 C, VDDL 1.0 V).
 
+lsiso_1 (`gatelabs crossing cells/lsiso_1`, SLEEP held at 0): all 45 points pass; worst
+flip 21.0 ns (ss -40 C, VDDL 1.0 V), worst static current 1.09 nA (ff 125 C, VDDL 1.8 V).
+
 lsdn_1 (`gatelabs crossing cells/lsdn_1`; the input steps 0 to VDDH, X judged against
 VDDL): all 45 points pass. Worst flip 27.3 ns (X rising, ss -40 C, VDDL 1.0 V: the
 second inverter's hvt pfet with 1.0 V of gate drive), 1.4 ns from VDDL 1.2 V up. At that
@@ -174,11 +178,12 @@ passes the grader's two-corner simulation, which grades ss at VPWR 1.6 V.
 
 ## Labs
 
-`labs/<cell>/` (lab.toml, skeleton.sym, skeleton.route, README.md) for lsup_1, lsup_2,
-lsdn_1, isolo_1 and isohi_1; grader cases in `tests/cases/<cell>/cases.toml`, run by
+`labs/<cell>/` (lab.toml, skeleton.sym, skeleton.route, README.md) for all six: lsup_1,
+lsup_2, lsdn_1, lsiso_1, isolo_1 and isohi_1; grader cases in `tests/cases/<cell>/cases.toml`, run by
 `tests/grade_cases.rs`. Grader additions: `low_supply_volts` in lab.toml (VDDL driven at
 that voltage, inputs swing to it; 1.0 V for the shifters; with `down_shifter` the inputs
-swing to VPWR and the outputs are judged against VDDL), DRC beside kit rows for
+swing to VPWR and the outputs are judged against VDDL; `high_inputs` keeps an isolation
+enable on VPWR), DRC beside kit rows for
 double-height submissions, and a `contention` check (the sweep above; other labs pass it
 with "not a level shifter").
 
@@ -188,7 +193,7 @@ with "not a level shifter").
   the skeleton fails lvs, sim and contention.
 - isolo_1: the planted M3 fault `swapped_enable` (data and isolation enable swapped,
   X = SLEEP & !A) fails lvs (`pin: layout SLEEP vs reference A`) and sim (4 of 8 levels).
-- lsup_2, lsdn_1, isohi_1: reference passes; skeleton fails lvs and sim (and
+- lsup_2, lsdn_1, lsiso_1, isohi_1: reference passes; skeleton fails lvs and sim (and
   contention for the shifters).
 
 ## Liberty
@@ -200,14 +205,14 @@ output to VDDL), `pg_pin ("VDDL")` primary_power, `std_cell_main_rail` on
 VPWR, and on the input `input_signal_level : "VDDL"`, `level_shifter_data_pin`,
 `related_power_pin : "VDDL"`; the output's `power_down_function` includes `!VDDL`.
 Isolation cells (an input named SLEEP, like the kit's lpflow_inputiso cells):
-`is_isolation_cell`, `isolation_cell_enable_pin` on SLEEP, `isolation_cell_data_pin` on A.
+`is_isolation_cell`, `isolation_cell_enable_pin` on SLEEP, `isolation_cell_data_pin` on A;
+lsiso_1 carries both sets, its SLEEP relating to VPWR.
 Like the kit (LOWLVPWR = 1.8 V in its tt library), VDDL is characterized at the corner's
 supply voltage; the VDDL range is covered by the sweep above. OpenSTA reads every file
 (tests/views_libs.rs).
 
 ## Not done
 
-- lsiso_1 (up-shifter with enable clamp): not drawn.
 - blocks/domains (item 6: M3 cells among kit cells with a met2 VDDL strap, placed and
   routed, merged GDS signed off): not started.
 - No lvt devices: the lsup cells flip at every point with nfet_01v8 inputs.
