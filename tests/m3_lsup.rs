@@ -96,3 +96,33 @@ fn lsup_1_flips_with_full_swing_everywhere_and_narrow_input_nfets_do_not() {
     assert!(!weak.passed(), "narrow input nfets must fail the contention check");
     assert!(weak.failures().iter().any(|f| f.contains("never")), "{}", weak.summary());
 }
+
+#[test]
+fn committed_libraries_mark_shifters_and_isolation_cells_as_the_kit_does() {
+    use gatelabs::charz::liberty_reader::Group;
+    for file in std::fs::read_dir(root().join("lib")).unwrap().map(|e| e.unwrap().path()).filter(|p| p.extension().is_some_and(|e| e == "lib")) {
+        let lib = Group::parse(&std::fs::read_to_string(&file).unwrap()).unwrap();
+        let find = |g: &'_ Group, kind: &'static str, name: &str| -> Group {
+            g.children(kind).find(|c| c.args.first().is_some_and(|a| a == name)).unwrap_or_else(|| panic!("no {kind} {name} in {}", file.display())).clone()
+        };
+        let cell = |name: &str| find(&lib, "cell", &format!("gatelabs__{name}"));
+        let pin = |c: &str, p: &str| find(&cell(c), "pin", p);
+        let at = file.display();
+        // Up-shifters: the input in the VDDL domain, VPWR the main rail.
+        for up in ["lsup_1", "lsup_2", "lsiso_1"] {
+            assert_eq!(cell(up).attribute("level_shifter_type"), Some("LH"), "{up} in {at}");
+            assert_eq!(pin(up, "A").attribute("input_signal_level"), Some("VDDL"), "{up} in {at}");
+            assert_eq!(pin(up, "X").attribute("related_power_pin"), Some("VPWR"), "{up} in {at}");
+            let main = find(&cell(up), "pg_pin", "VPWR");
+            assert_eq!(main.attribute("std_cell_main_rail"), Some("true"), "{up} in {at}");
+        }
+        assert_eq!(cell("lsdn_1").attribute("level_shifter_type"), Some("HL"), "{at}");
+        assert_eq!(pin("lsdn_1", "X").attribute("related_power_pin"), Some("VDDL"), "{at}");
+        for iso in ["isolo_1", "isohi_1", "lsiso_1"] {
+            assert_eq!(cell(iso).attribute("is_isolation_cell"), Some("true"), "{iso} in {at}");
+            assert_eq!(pin(iso, "SLEEP").attribute("isolation_cell_enable_pin"), Some("true"), "{iso} in {at}");
+            assert_eq!(pin(iso, "A").attribute("isolation_cell_data_pin"), Some("true"), "{iso} in {at}");
+        }
+        assert!(lib.children("cell").filter(|c| c.attribute("is_level_shifter").is_some()).count() == 4, "{at}");
+    }
+}
