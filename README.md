@@ -16,9 +16,10 @@ Run the tests (what CI runs through `.ci/run`):
 
     make test
 
-`make test` prints each stage's wall time; from a fresh clone it took 485 s pinned to
-two cores (integration tests 237 s, the OpenROAD block and its damaged copy about 50 s
-each) and about 5 minutes on eight.
+`make test` prints each stage's wall time. With the M3 labs, on a machine shared with
+other jobs and pinned to two cores (`taskset -c 0,1`, build already done): integration
+tests 550 s (the grader cases 419 s of it: every shifter lab runs its 45-point contention
+sweep), every cell built 3 s, the OpenROAD block and its damaged copy 32 s and 30 s.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmark), `make block` (the OpenROAD block), `make temps` (Liberty for
