@@ -4,6 +4,7 @@
 //! - [`tech`]: process layers, design rules and the cell template (the only place for numbers).
 //! - [`symbolic`]: the per-cell stick source format and its parser.
 //! - [`layout`]: turns a parsed symbolic cell plus routed wires into drawn rectangles.
+//! - [`domain`]: the low-supply (VDDL) well, tap and met2 drops of the double-height template.
 //! - [`route`]: the in-cell routers (negotiated congestion, Lee maze, track grid) behind one interface.
 //! - [`write`]: GDS, Magic .mag and LEF writers.
 //! - [`tool`]: running external tools (magic, netgen, klayout, ngspice) under a time limit.
@@ -11,6 +12,7 @@
 //! - [`models`]: the SKY130 SPICE models every simulation loads (one function).
 //! - [`charz`]: ngspice characterization and Liberty writing.
 //! - [`grade`]: the lab grader.
+//! - [`crossing`]: level-shifter swing and contention checks across corners and VDDL.
 //! - [`views`]: a cell's timing views (Liberty per corner, Verilog checks) and datasheet.
 //! - [`adderbench`]: the M2 adder bench (delay, power, PDP of our adders beside the kit's).
 pub mod charz;
@@ -20,6 +22,7 @@ pub mod tool;
 pub mod route;
 pub mod symbolic;
 pub mod layout;
+pub mod domain;
 pub mod write;
 pub mod build;
 pub mod routescript;
@@ -27,3 +30,4 @@ pub mod signoff;
 pub mod grade;
 pub mod views;
 pub mod adderbench;
+pub mod crossing;

@@ -33,6 +33,8 @@ enum Command {
     Grade(gatelabs::grade::GradeArgs),
     /// Build, extract (with parasitic C) and characterize cells with ngspice; one Liberty file per corner.
     Characterize(gatelabs::views::library::CharacterizeArgs),
+    /// Level shifters: flip both ways, swing and static current over corners and VDDL (extracted R+C).
+    Crossing(gatelabs::crossing::CrossingArgs),
     /// Write cells/<cell>/<cell>.md and .png from the characterized libraries.
     Datasheet(gatelabs::views::datasheet::DatasheetArgs),
     /// The M2 adder bench: delay, power and PDP of cells (ours and the kit's) over VDD and temperature.
@@ -71,6 +73,7 @@ fn main() -> ExitCode {
             print!("{}", gatelabs::models::model_header(&corner));
             spiceinit.map_or(Ok(()), |dir| gatelabs::models::write_spiceinit(&dir).map_err(Into::into))
         }
+        Command::Crossing(args) => gatelabs::crossing::run_command(&args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -282,6 +282,10 @@ pub struct Rules {
     pub lvtn_min_area: i64,
     /// hvtp.3: hvtp enclosure of a pfet gate.
     pub hvtp_encl_pfet: i64,
+    /// licon.7: tap enclosure of licon.
+    pub tap_encl_licon: i64,
+    /// nsd.5a / psd.5a: implant enclosure of tap.
+    pub implant_encl_tap: i64,
     /// Library rule (not a kit rule): nfet width at least 0.36 um.
     pub nfet_min_w: i64,
     /// Library rule: gate length at least 0.15 um.
@@ -338,6 +342,8 @@ pub const RULES: Rules = Rules {
     lvtn_hvtp_space: 380,
     lvtn_min_area: 265_000,
     hvtp_encl_pfet: 180,
+    tap_encl_licon: 120,
+    implant_encl_tap: 125,
     nfet_min_w: 360,
     min_l: 150,
 };
@@ -541,6 +547,11 @@ impl Template {
     /// Smallest number of sites whose width is at least `w`.
     pub fn sites_for(&self, w: i64) -> i64 {
         (w + self.site_width - 1) / self.site_width
+    }
+    /// A rail inside the cell (the double-height middle rail), shared by two rows: it
+    /// gets no full-width li1 strip, so signals can cross it on li1.
+    pub fn is_shared(&self, rail: &Rail) -> bool {
+        rail.y > 0 && rail.y < self.height
     }
     /// Centre y of the VDDL met2 strip in the double-height template (inside the upper
     /// half, clear of the met1 rails).

@@ -508,12 +508,26 @@ fn opensta_times_a_netlist_of_our_cells() {
                 .lines()
                 .find(|l| l.trim_start().starts_with(&format!("{pin} input (")))
                 .unwrap_or_else(|| panic!("no load pin {pin}:\n{text}"));
-            // OpenSTA prints 5 decimals and may round the last one the other way.
+            // OpenSTA prints 5 decimals (lo-hi, or one value when they agree); a value
+            // on a rounding boundary (0.0019950) may print either way, so compare the
+            // printed numbers with our values to the printed precision.
             let shown = format!("{lo:.5}-{hi:.5}");
-            let printed: Vec<f64> = line.rsplit(' ').next().unwrap_or("").split('-').filter_map(|v| v.parse().ok()).collect();
-            let expected = if lo == hi { vec![lo] } else { vec![lo, hi] };
-            let within_last_digit = printed.len() == expected.len() && printed.iter().zip(&expected).all(|(p, e)| (p - e).abs() <= 1.0e-5);
-            assert!(within_last_digit, "{pin}: expected capacitance {shown} (rise/fall from our library) in {line:?}");
+            let printed: Vec<f64> = line
+                .rsplit(' ')
+                .next()
+                .unwrap_or_default()
+                .split('-')
+                .filter_map(|v| v.parse().ok())
+                .collect();
+            let (plo, phi) = match printed[..] {
+                [one] => (one, one),
+                [a, b] => (a, b),
+                _ => panic!("{pin}: no capacitance in {line:?}"),
+            };
+            assert!(
+                (plo - lo).abs() <= 0.5e-5 + 1e-12 && (phi - hi).abs() <= 0.5e-5 + 1e-12,
+                "{pin}: expected capacitance {shown} (rise/fall from our library) in {line:?}"
+            );
         } else {
             let section = text
                 .split("== through ")

@@ -56,6 +56,9 @@ pub struct PinOverride {
 
 /// Significant digits of every number the writer prints.
 pub const SIGNIFICANT_DIGITS: i32 = 5;
+/// An input of this name makes the cell an isolation cell (as the kit's lpflow_inputiso
+/// cells): the pin is the isolation enable, every other input a data pin.
+pub const ISOLATION_ENABLE_PIN: &str = "SLEEP";
 
 /// `v` in fixed-point notation with [`SIGNIFICANT_DIGITS`] significant digits (so that a
 /// regenerated library compares equal as text); zero (and anything that rounds to it) as `0.0`.
@@ -164,6 +167,12 @@ pub fn library_text_with(
     )?;
     for (name, volts) in [("VPWR", vdd), ("VGND", 0.0), ("VPB", vdd), ("VNB", 0.0)] {
         writeln!(t, "    voltage_map (\"{name}\", {});", number(volts))?;
+    }
+    let mut low: Vec<&str> = cells.iter().filter_map(|c| c.cell.supplies.low_power.as_deref()).collect();
+    low.sort();
+    low.dedup();
+    for name in low {
+        writeln!(t, "    voltage_map (\"{name}\", {});", number(vdd))?;
     }
     let mut sizes: Vec<(usize, usize)> = cells
         .iter()
@@ -321,29 +330,60 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
     for l in &c.leakage {
         writeln!(t, "        leakage_power () {{\n            value : {};\n            when : \"{}\";\n        }}", number(l.power_nw), state_condition(&l.state))?;
     }
+    // A level shifter (kit attributes): inputs in the low domain, outputs on the main rail.
+    if let Some(l) = &s.low_power {
+        let kind = if s.low_output { "HL" } else { "LH" };
+        writeln!(t, "        is_level_shifter : true;\n        level_shifter_type : \"{kind}\";")?;
+        writeln!(t, "        pg_pin (\"{l}\") {{\n            pg_type : \"primary_power\";\n            voltage_name : \"{l}\";\n        }}")?;
+    }
     for (pin, pg_type, bias) in [
         (&s.power, "primary_power", Some(&s.nwell)),
         (&s.ground, "primary_ground", Some(&s.pwell)),
         (&s.nwell, "nwell", None),
         (&s.pwell, "pwell", None),
     ] {
+        if s.nwell_tied && pin == &s.nwell {
+            continue;
+        }
         writeln!(t, "        pg_pin (\"{pin}\") {{\n            pg_type : \"{pg_type}\";\n            voltage_name : \"{pin}\";")?;
         match bias {
-            Some(b) => writeln!(t, "            related_bias_pin : \"{b}\";")?,
+            Some(b) if !(s.nwell_tied && b == &s.nwell) => writeln!(t, "            related_bias_pin : \"{b}\";")?,
+            Some(_) => {}
             None => writeln!(t, "            physical_connection : \"device_layer\";")?,
+        }
+        if s.low_power.is_some() && pin == &s.power {
+            writeln!(t, "            std_cell_main_rail : true;")?;
         }
         writeln!(t, "        }}")?;
     }
-    let related = format!(
-        "            related_power_pin : \"{}\";\n            related_ground_pin : \"{}\";",
-        s.power, s.ground
-    );
+    let related_to = |power: &str| format!("            related_power_pin : \"{power}\";\n            related_ground_pin : \"{}\";", s.ground);
+    // An up-shifter's inputs are in the low domain, a down-shifter's outputs.
+    let (input_power, output_power) = match &s.low_power {
+        Some(l) if s.low_output => (s.power.as_str(), l.as_str()),
+        Some(l) => (l.as_str(), s.power.as_str()),
+        None => (s.power.as_str(), s.power.as_str()),
+    };
+    let related = related_to(output_power);
+    let input_related = match &s.low_power {
+        Some(_) => format!("{}\n            input_signal_level : \"{input_power}\";\n            level_shifter_data_pin : true;", related_to(input_power)),
+        None => related_to(input_power),
+    };
+    let isolation = spec.inputs.iter().any(|p| p == ISOLATION_ENABLE_PIN);
+    if isolation {
+        writeln!(t, "        is_isolation_cell : true;")?;
+    }
     for cap in &c.input_caps {
         writeln!(
             t,
             "        pin (\"{}\") {{\n            direction : \"input\";",
             cap.pin
         )?;
+        if isolation {
+            let role = if cap.pin == ISOLATION_ENABLE_PIN { "enable" } else { "data" };
+            writeln!(t, "            isolation_cell_{role}_pin : true;")?;
+        }
+        // An isolation enable comes from the always-on (main) domain, even on a shifter.
+        let input_related = if cap.pin == ISOLATION_ENABLE_PIN { related_to(&s.power) } else { input_related.clone() };
         writeln!(t, "            capacitance : {};", number(cap.average_pf()))?;
         writeln!(
             t,
@@ -353,7 +393,7 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         )?;
         writeln!(
             t,
-            "            max_transition : {};\n{related}\n        }}",
+            "            max_transition : {};\n{input_related}\n        }}",
             number(input_max_transition_ns(c, &cap.pin))
         )?;
     }
@@ -395,9 +435,10 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
             number(max_capacitance_pf(c, &out.name)),
             number(MAX_TRANSITION_NS)
         )?;
+        let low_down = s.low_power.as_ref().map_or(String::new(), |l| format!("!{l} + "));
         writeln!(
             t,
-            "            power_down_function : \"(!{} + {})\";\n{related}",
+            "            power_down_function : \"({low_down}!{} + {})\";\n{related}",
             s.power, s.ground
         )?;
         // Per input: the default arc (worst over side states), then one arc per side state.

@@ -6,6 +6,9 @@
 //! ```toml
 //! cell = "gatelabs__tg_1"
 //! # template = "unithd"  # or "double"
+//! # low_supply_volts = 1.0  # level shifters: VDDL, which the inputs swing to
+//! # down_shifter = true     # ... unless the outputs are in the VDDL domain instead
+//! # high_inputs = ["SLEEP"] # inputs on VPWR even so (an isolation enable)
 //! netlist = "../../cells/tg_1/tg_1.cdl"
 //! model = "../../cells/tg_1/tg_1.v"
 //! inputs = ["A", "EN", "EN_B"]
@@ -71,6 +74,12 @@ struct LabFile {
     outputs: Vec<Output>,
     #[serde(default)]
     complements: BTreeMap<String, String>,
+    #[serde(default)]
+    low_supply_volts: Option<f64>,
+    #[serde(default)]
+    down_shifter: bool,
+    #[serde(default)]
+    high_inputs: Vec<String>,
 }
 
 /// A loaded, checked lab.
@@ -91,6 +100,13 @@ pub struct Lab {
     pub netlist: PathBuf,
     /// Verilog model, the source of expected outputs.
     pub model: PathBuf,
+    /// A level shifter's low supply (the `VDDL` port), V: the inputs swing to it ...
+    pub low_supply_volts: Option<f64>,
+    /// ... unless this is a down-shifter, whose outputs swing to it instead.
+    pub down_shifter: bool,
+    /// Inputs that swing to VPWR in a level-shifter lab all the same (an isolation enable);
+    /// the contention sweep holds them at 0.
+    pub high_inputs: Vec<String>,
 }
 
 /// The labs folder shipped with the project.
@@ -118,6 +134,9 @@ impl Lab {
             complements: raw.complements,
             netlist: dir.join(raw.netlist),
             model: dir.join(raw.model),
+            low_supply_volts: raw.low_supply_volts,
+            down_shifter: raw.down_shifter,
+            high_inputs: raw.high_inputs,
             dir,
         };
         lab.validate().with_context(|| format!("{}", file.display()))?;
@@ -232,6 +251,9 @@ mod tests {
             complements: complements.iter().map(|(a, b)| (a.to_string(), b.to_string())).collect(),
             netlist: PathBuf::new(),
             model: PathBuf::new(),
+            low_supply_volts: None,
+            down_shifter: false,
+            high_inputs: Vec::new(),
         }
     }
 

@@ -29,6 +29,8 @@ const STEP_PS: f64 = 10.0;
 const MARKER: &str = "@@";
 /// Supply pins of the extracted subckt and the node each is tied to.
 const SUPPLIES: [(&str, &str); 4] = [("VPWR", "vpwr"), ("VPB", "vpwr"), ("VGND", "0"), ("VNB", "0")];
+/// The node a level shifter's VDDL port is tied to, at the lab's `low_supply_volts`.
+const LOW_SUPPLY_NODE: &str = "vddl";
 
 /// The corners every lab is simulated at.
 pub fn corners() -> [Corner; 2] {
@@ -141,7 +143,7 @@ pub fn simulate(
                 let at_ps = (step + 1) as f64 * HOLD_NS * 1000.0 - SAMPLE_BEFORE_END_PS;
                 writeln!(session, "meas tran {name} find v({}) at={at_ps}p", output_node(&output.name))?;
                 writeln!(session, "echo \"{MARKER} {} {step} {} $&{name}\"", corner.name(), output.name)?;
-                let vdd = corner.supply_volts;
+                let vdd = output_supply(lab, &corner);
                 let limit_volts = if *want == '0' { output.vol_max * vdd } else { output.voh_min * vdd };
                 planned.push(Sample {
                     corner: corner.name(),
@@ -177,6 +179,14 @@ pub fn simulate(
     Ok(SimReport { samples, errors: error_lines(&run.text()), seconds: run.seconds })
 }
 
+/// The supply an output swings to: VPWR, or a down-shifter's low supply.
+fn output_supply(lab: &Lab, corner: &Corner) -> f64 {
+    match lab.low_supply_volts {
+        Some(v) if lab.down_shifter => v,
+        _ => corner.supply_volts,
+    }
+}
+
 fn input_node(pin: &str) -> String {
     format!("in_{}", pin.to_lowercase())
 }
@@ -200,6 +210,8 @@ fn instance_nodes(ports: &[String], lab: &Lab) -> Result<Vec<String>> {
                 Ok(output_node(port))
             } else if let Some((_, node)) = SUPPLIES.iter().find(|(s, _)| s == port) {
                 Ok(node.to_string())
+            } else if port == crate::tech::VDDL_NET && lab.low_supply_volts.is_some() {
+                Ok(LOW_SUPPLY_NODE.to_string())
             } else {
                 bail!("extracted port {port} is neither a lab pin nor a supply")
             }
@@ -223,8 +235,17 @@ fn circuit(
     writeln!(c, ".include \"{}\"", netlist.display())?;
     writeln!(c, ".temp {}", corner.temperature_c)?;
     writeln!(c, "vsupply vpwr 0 {vdd}")?;
+    // An up-shifter's inputs come from its low domain, a down-shifter's from VPWR.
+    if let Some(v) = lab.low_supply_volts {
+        writeln!(c, "vlow {LOW_SUPPLY_NODE} 0 {v}")?;
+    }
+    let high = match lab.low_supply_volts {
+        Some(v) if !lab.down_shifter => v,
+        _ => vdd,
+    };
     for (i, pin) in lab.inputs.iter().enumerate() {
-        let level = |step: usize| if expected[steps[step]].inputs[i] { vdd } else { 0.0 };
+        let top = if lab.high_inputs.contains(pin) { vdd } else { high };
+        let level = |step: usize| if expected[steps[step]].inputs[i] { top } else { 0.0 };
         let mut points = format!("0 {}", level(0));
         for step in 1..steps.len() {
             let t_ps = step as f64 * HOLD_NS * 1000.0;
@@ -292,6 +313,9 @@ mod tests {
             complements: Default::default(),
             netlist: Default::default(),
             model: Default::default(),
+            low_supply_volts: None,
+            down_shifter: false,
+            high_inputs: Vec::new(),
         }
     }
 

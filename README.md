@@ -16,10 +16,11 @@ Run the tests (what CI runs through `.ci/run`):
 
     make test
 
-`make test` prints each stage's wall time; from a fresh clone, before the ripple-carry chain
-stages (below) were added, it took 485 s pinned to
-two cores (integration tests 237 s, the OpenROAD block and its damaged copy about 50 s
-each) and about 5 minutes on eight.
+`make test` prints each stage's wall time. Measured pinned to two cores (`taskset -c 0,1`,
+build already done, shared machine) before the chains were added: integration tests 550 s
+(the grader cases 419 s of it: every shifter lab runs its 45-point contention sweep), every
+cell built 3 s, the OpenROAD block and its damaged copy 32 s and 30 s; the chain stages below
+add about 5 minutes.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make block` (the OpenROAD block), `make temps` (Liberty for
@@ -68,6 +69,16 @@ ss 125 C with every input vector (each checked output level reached from the opp
 `--json` for machines; exit status 0 only when every check passes. About 6 s per
 submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
 
+## The M3 labs: crossing supply domains
+
+Six labs in the double-height frame (site `gatelabs_dbl`, 5.44 um; VDDL on met2): `lsup_1`
+and `lsup_2` (DCVSL up-shifters from VDDL 1.0-1.8 V into VPWR 1.8 V), `lsiso_1` (the
+up-shifter with an isolation clamp), `lsdn_1` (down-shifter), `isolo_1` / `isohi_1`
+(isolation cells clamping to 0 / 1 while SLEEP is high). Shifter labs add a `contention` check: the output must flip both ways at ss/tt/ff,
+-40/27/125 C and VDDL 1.0-1.8 V on the extracted R+C netlist (`gatelabs crossing
+cells/lsup_1` runs the same sweep and prints flip times and static current). Measurements
+and what is left: `docs/m3.md`.
+
 ## Layout of the repository
 
 - `cells/<cell>/<cell>.<view>`: every view of a cell in one folder, like the kit's tree:
@@ -108,5 +119,6 @@ um, whatever the height of a cell's gate contacts); other shapes on those layers
 stay back from the side edges (`tech::EDGE_LAYERS`). `gatelabs signoff` proves it: a screen
 of every side edge of the 442 kit cells against each of ours, then every ordered pair of our
 cells and each cell beside a kit cell of every distinct kit edge profile, in one layout
-through both decks (docs/signoff.md). A double-height template (ground on both outer rails, high supply in the
-middle, VDDL on met2, own SITE) is defined in `src/tech.rs` for the domain-crossing labs.
+through both decks (docs/signoff.md). The double-height template of the domain-crossing labs (ground on both outer rails, high
+supply in the middle, VDDL on met2, own SITE `gatelabs_dbl`) is in `src/tech.rs`; the
+VDDL well island, its tap and the met2 drops are drawn by `src/domain.rs`.
