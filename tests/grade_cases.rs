@@ -23,7 +23,7 @@ fn problems(case: &support::Case, grade: &Grade) -> Vec<String> {
             }
         }
     }
-    if let Some(r) = &case.reason {
+    for r in &case.reason {
         let text = grade.check(&r.check).map(|c| format!("{}\n{}", c.outcome.reason, c.outcome.details.join("\n")));
         if !text.as_deref().unwrap_or("").contains(&r.contains) {
             problems.push(format!("`{}` should say `{}`, says: {}", r.check, r.contains, text.unwrap_or_default()));

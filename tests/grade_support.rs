@@ -44,7 +44,22 @@ pub struct Case {
     pub fails: Vec<String>,
     #[serde(default)]
     pub passes: Vec<String>,
-    pub reason: Option<ReasonSpec>,
+    /// One `{ check, contains }` or a list of them.
+    #[serde(default, deserialize_with = "one_or_many")]
+    pub reason: Vec<ReasonSpec>,
+}
+
+fn one_or_many<'de, D: serde::Deserializer<'de>>(d: D) -> Result<Vec<ReasonSpec>, D::Error> {
+    #[derive(Deserialize)]
+    #[serde(untagged)]
+    enum OneOrMany {
+        One(ReasonSpec),
+        Many(Vec<ReasonSpec>),
+    }
+    Ok(match OneOrMany::deserialize(d)? {
+        OneOrMany::One(r) => vec![r],
+        OneOrMany::Many(rs) => rs,
+    })
 }
 
 fn yes() -> bool {

@@ -9,7 +9,8 @@ on an unflipped (even) row.
 usage: abut_place.py KIT_GDS PLAN_JSON OUT_GDS
 PLAN_JSON: {"top": name, "cells": [[gds, top], ...] (our cells; any other name is a kit
             cell), "bands": [[{"cell": name, "mirror": bool}, ...], ...]}
-prints: SIGNOFF_RESULT {"top", "rows", "instances", "width_um", "height_um"}
+prints: SIGNOFF_RESULT {"top", "rows", "instances", "width_um", "height_um",
+        "frames": {our cell: [width_nm, height_nm]}}
 """
 import json
 import sys
@@ -80,6 +81,7 @@ def main():
         "instances": instances,
         "width_um": round(width * out.dbu, 4),
         "height_um": round(row * KIT_ROW_HEIGHT * out.dbu, 4),
+        "frames": {top: [placed[top][1].width(), placed[top][1].height()] for _, top in plan["cells"]},
     })
 
 

@@ -13,8 +13,9 @@ makes it (it is not in either side alone) and it lies within reach of the edge.
 usage: abut_screen.py KIT_GDS SPEC_JSON
 SPEC_JSON: {"layers": [{"name", "gds": [l, d], "width", "space"}] (nm),
             "row_height": nm, "cells": [[gds, top], ...], "details": path}
-prints: SIGNOFF_RESULT {"kit_cells", "profiles", "cover", "junctions", "per_cell",
-"own_pairs", "failing", "first_failures", ...};
+prints: SIGNOFF_RESULT {"kit_cells", "profiles", "cover", "junctions", "per_cell" (with
+each of our cells' edge shapes: "edges": {side: {layer: [[y0, y1], ...]}}), "own_pairs",
+"failing", "first_failures", ...};
 the full list of failing junctions goes to `details` (JSON).
 """
 import json
@@ -98,6 +99,14 @@ def profile(cell, side, layer):
     return tuple(sorted(str(p) for p in near.each()))
 
 
+def edge_ranges(cell, side, layer):
+    """The y-ranges (nm, the cell's own coordinates) of a side's shapes within the layer's
+    reach of the edge, for messages."""
+    reach = layer["reach"]
+    near = cell.windows[(side, layer["name"])] & db.Region(db.Box(-reach, -reach, reach, cell.height + reach))
+    return sorted([p.bbox().bottom, p.bbox().top] for p in near.each())
+
+
 def cover(kit, layers):
     """Distinct edge profiles per layer, and a small set of kit cells showing every one
     of them (greedy: most profiles not yet shown first, ties to the smaller cell)."""
@@ -151,7 +160,13 @@ def main():
 
     failures = []
     junctions = 0
-    per_cell = {c.name: {"kit_junctions": 0, "kit_failing": 0, "own_junctions": 0, "own_failing": 0} for c in ours}
+    per_cell = {
+        c.name: {
+            "kit_junctions": 0, "kit_failing": 0, "own_junctions": 0, "own_failing": 0,
+            "edges": {side: {layer["name"]: edge_ranges(c, side, layer) for layer in layers} for side in ("L", "R")},
+        }
+        for c in ours
+    }
     # Failing junctions (of four) per ordered pair of our cells, "left|right".
     own_pairs = {}
     for mine in ours:
@@ -169,7 +184,7 @@ def main():
                             own_pairs[key] = own_pairs.get(key, 0) + (1 if found else 0)
                         if found:
                             stats[kind + "_failing"] += 1
-                            failures.append({"cell": mine.name, "side": my_side, "other": other.name, "other_side": other_side, "errors": found})
+                            failures.append({"cell": mine.name, "side": my_side, "other": other.name, "other_side": other_side, "other_rows": other.rows, "errors": found})
     with open(spec["details"], "w") as f:
         json.dump(failures, f, indent=1)
     emit({

@@ -9,7 +9,7 @@
 //! those kit cells, and both decks (Magic drc(full), the kit's KLayout deck) run on it
 //! once. Cells are given as a list, so new cells join by being listed.
 use super::runner::{gds_with_cell, output_dir, run_python};
-use super::{kit, klayout_drc, magic_drc, DrcReport, Result, SignoffError};
+use super::{kit, klayout_drc, magic_drc, DrcReport, Placement, Result, SignoffError};
 use crate::tech::{self, EDGE_LAYERS};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -38,6 +38,10 @@ pub struct CellJunctions {
     pub kit_failing: usize,
     pub own_junctions: usize,
     pub own_failing: usize,
+    /// Per side (`L`/`R`) and edge layer, the y-ranges in nm of the cell's shapes within
+    /// reach of that edge.
+    #[serde(default)]
+    pub edges: BTreeMap<String, BTreeMap<String, Vec<[i64; 2]>>>,
 }
 
 /// An error a junction makes on one layer, with its marker box in nm (edge at x = 0).
@@ -56,6 +60,10 @@ pub struct JunctionFailure {
     pub side: String,
     pub other: String,
     pub other_side: String,
+    /// Rows `other` spans; a taller neighbour meets a stack of `cell`, so error boxes
+    /// can lie above the cell's own height.
+    #[serde(default)]
+    pub other_rows: i64,
     pub errors: Vec<JunctionError>,
 }
 
@@ -193,11 +201,80 @@ pub fn screen(cells: &[AbutCell], out: &Path, limit: Duration) -> Result<Screen>
     run_python("abut_screen.py", &args, &dir, limit)
 }
 
-/// Writes the pair layout of `cells` and the kit cells `picks` to `out_gds`.
-pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path, limit: Duration) -> Result<PairLayout> {
+/// Every failing junction of the last [`screen`] into `out`.
+pub fn screen_failures(out: &Path) -> Result<Vec<JunctionFailure>> {
+    let path = out.join("screen.json");
+    let text = std::fs::read_to_string(&path).map_err(|e| SignoffError::io(&path, e))?;
+    serde_json::from_str(&text).map_err(|e| SignoffError::tool("abutment screen", format!("{}: {e}", path.display())))
+}
+
+/// A cell in a band of the plan `abut_place.py` reads.
+fn item(cell: &str) -> serde_json::Value {
+    serde_json::json!({"cell": cell})
+}
+
+/// For each kit cell in `picks`, a band `tap | C | K | C | tap ...` over all `cells`.
+fn kit_bands(cells: &[AbutCell], picks: &[KitPick]) -> Vec<Vec<serde_json::Value>> {
+    let tap = item(kit::TAP);
+    let mut bands = Vec::new();
+    for pick in picks {
+        let mut band = vec![tap.clone()];
+        for c in cells {
+            band.extend([item(&c.top), item(&pick.name), item(&c.top), tap.clone()]);
+        }
+        // Odd-height bands twice, so taller bands after them start on an unflipped row.
+        let copies = if pick.rows % 2 == 1 { 2 } else { 1 };
+        bands.extend(std::iter::repeat_n(band, copies));
+    }
+    bands
+}
+
+#[derive(Deserialize)]
+struct Placed {
+    #[serde(flatten)]
+    layout: PairLayout,
+    /// Our cells' frames, [width, height] in nm.
+    frames: BTreeMap<String, [i64; 2]>,
+}
+
+/// Runs `abut_place.py` on `bands` of `cells` (and kit cells), writing `out_gds`.
+fn place_bands(cells: &[AbutCell], bands: Vec<Vec<serde_json::Value>>, top: &str, out_gds: &Path, limit: Duration) -> Result<Placed> {
     let dir = output_dir(out_gds.parent().unwrap_or(Path::new(".")))?;
     let out_gds = dir.join(out_gds.file_name().unwrap_or_default());
-    let item = |cell: &str| serde_json::json!({"cell": cell});
+    let plan = serde_json::json!({"top": top, "cells": paths(cells)?, "bands": bands});
+    let kit_gds = kit::gds();
+    let args = [kit_gds.to_str().unwrap_or_default(), &plan.to_string(), out_gds.to_str().unwrap_or_default()];
+    let mut placed: Placed = run_python("abut_place.py", &args, &dir, limit)?;
+    placed.layout.gds = out_gds;
+    Ok(placed)
+}
+
+/// The grader's abutment context of one cell, in one layout: two rows (the second
+/// flipped) of `tap | C | C | tap | C | M | tap | M | C | tap` (M mirrored, as
+/// [`super::abutment_array`]), then the cell on both sides of each kit cell in `picks`.
+pub fn kit_array(cell: &AbutCell, picks: &[KitPick], out_gds: &Path, limit: Duration) -> Result<Placement> {
+    let start = Instant::now();
+    let c = item(&cell.top);
+    let m = serde_json::json!({"cell": cell.top, "mirror": true});
+    let tap = item(kit::TAP);
+    let row = vec![tap.clone(), c.clone(), c.clone(), tap.clone(), c.clone(), m.clone(), tap.clone(), m, c, tap];
+    let mut bands = vec![row.clone(), row];
+    bands.extend(kit_bands(std::slice::from_ref(cell), picks));
+    let placed = place_bands(std::slice::from_ref(cell), bands, &format!("{}_kit_array", cell.top), out_gds, limit)?;
+    let [width, height] = placed.frames.get(&cell.top).copied().unwrap_or_default();
+    let row_height = tech::unithd().height;
+    Ok(Placement {
+        gds: placed.layout.gds,
+        top: placed.layout.top,
+        cell_width_um: width as f64 / 1e3,
+        cell_height_um: height as f64 / 1e3,
+        kit_rows: (height / row_height) as usize,
+        seconds: start.elapsed().as_secs_f64(),
+    })
+}
+
+/// Writes the pair layout of `cells` and the kit cells `picks` to `out_gds`.
+pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path, limit: Duration) -> Result<PairLayout> {
     let tap = item(kit::TAP);
     let mut bands = Vec::new();
     for a in cells {
@@ -210,20 +287,8 @@ pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path, limit:
         }
         bands.extend([row, above]);
     }
-    for pick in picks {
-        let mut band = vec![tap.clone()];
-        for c in cells {
-            band.extend([item(&c.top), item(&pick.name), item(&c.top), tap.clone()]);
-        }
-        // Odd-height bands twice, so taller bands after them start on an unflipped row.
-        let copies = if pick.rows % 2 == 1 { 2 } else { 1 };
-        bands.extend(std::iter::repeat_n(band, copies));
-    }
-    let plan = serde_json::json!({"top": "gatelabs_abutment", "cells": paths(cells)?, "bands": bands});
-    let kit_gds = kit::gds();
-    let args = [kit_gds.to_str().unwrap_or_default(), &plan.to_string(), out_gds.to_str().unwrap_or_default()];
-    let mut layout: PairLayout = run_python("abut_place.py", &args, &dir, limit)?;
-    layout.gds = out_gds;
+    bands.extend(kit_bands(cells, picks));
+    let mut layout = place_bands(cells, bands, "gatelabs_abutment", out_gds, limit)?.layout;
     layout.own_pairs = cells.len() * cells.len();
     layout.kit_cells = picks.len();
     Ok(layout)

@@ -1,5 +1,6 @@
 //! `drc_magic` and `drc_klayout`: Magic `drc(full)` and the kit's KLayout deck, each on
-//! the cell between kit taps and in the two-row abutment array. Reports rule names,
+//! the cell between kit taps and in the two-row abutment array, which also holds the cell
+//! on both sides of kit cells showing every kit edge profile. Reports rule names,
 //! counts and first marker boxes; a failing context is drawn to a PNG with its markers.
 use super::{Check, Context, Outcome};
 use crate::signoff::{self, DrcReport, Placement};
@@ -60,7 +61,7 @@ impl Check for Drc {
             }
         }
         if problems.is_empty() {
-            return Outcome::pass("clean between kit taps and in the abutment array");
+            return Outcome::pass("clean between kit taps and in the abutment array (with itself and beside kit cells)");
         }
         let mut outcome = Outcome::fail(format!("violations: {}", problems.join("; "))).with_details(details);
         for png in pictures {

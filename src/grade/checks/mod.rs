@@ -4,6 +4,7 @@
 //! so every check is always reported.
 mod build;
 mod drc;
+mod edges;
 mod extract;
 mod lvs;
 mod sim;
@@ -12,6 +13,7 @@ mod template;
 use super::expect::ExpectedVector;
 use super::lab::Lab;
 use super::submission::Submission;
+use crate::signoff::abut::{self, AbutCell, JunctionFailure, Screen};
 use crate::signoff::{self, Extraction, Placement};
 use serde::Serialize;
 use std::path::PathBuf;
@@ -50,7 +52,15 @@ pub struct BuiltLayout {
     pub top: String,
 }
 
-/// The cell between kit taps and in the abutment array, shared by both DRC checks.
+/// The kit edge screen of the built layout ([`abut::screen`]): what `template` reports
+/// on abutment, and the kit cells the abutment array places the cell beside.
+pub struct EdgeScreen {
+    pub screen: Screen,
+    pub failures: Vec<JunctionFailure>,
+}
+
+/// The cell between kit taps and in the abutment array (with itself and beside the kit
+/// cells of every kit edge profile), shared by both DRC checks.
 pub struct Placements {
     pub tap: Placement,
     pub array: Placement,
@@ -70,6 +80,7 @@ pub struct Context<'a> {
     /// Set by `extract`.
     pub extraction: Option<Extraction>,
     placements: OnceLock<Result<Placements, String>>,
+    edge_screen: OnceLock<Result<EdgeScreen, String>>,
 }
 
 impl<'a> Context<'a> {
@@ -80,7 +91,7 @@ impl<'a> Context<'a> {
         work_dir: PathBuf,
         limit: Duration,
     ) -> Context<'a> {
-        Context { lab, expected, submission, work_dir, limit, layout: None, extraction: None, placements: OnceLock::new() }
+        Context { lab, expected, submission, work_dir, limit, layout: None, extraction: None, placements: OnceLock::new(), edge_screen: OnceLock::new() }
     }
 
     /// The built layout, or the outcome to report when there is none.
@@ -88,14 +99,31 @@ impl<'a> Context<'a> {
         self.layout.clone().ok_or_else(|| Outcome::blocked("build"))
     }
 
+    /// The kit edge screen of the built layout, run on first use.
+    pub fn edge_screen(&self) -> Result<&EdgeScreen, Outcome> {
+        let layout = self.layout()?;
+        let dir = self.work_dir.join("abut");
+        self.edge_screen
+            .get_or_init(|| {
+                let cell = AbutCell { gds: layout.gds.clone(), top: layout.top.clone() };
+                let screen = abut::screen(&[cell], &dir, self.limit).map_err(|e| format!("the abutment screen failed: {e}"))?;
+                let failures = abut::screen_failures(&dir).map_err(|e| format!("the abutment screen failed: {e}"))?;
+                Ok(EdgeScreen { screen, failures })
+            })
+            .as_ref()
+            .map_err(|e| Outcome::fail(e.clone()))
+    }
+
     /// The tap wrap and abutment array of the built layout, made on first use.
     pub fn placements(&self) -> Result<&Placements, Outcome> {
         let layout = self.layout()?;
+        let picks = &self.edge_screen()?.screen.cover;
         let dir = self.work_dir.join("placed");
         self.placements
             .get_or_init(|| {
                 let tap = signoff::tap_wrap(&layout.gds, &layout.top, &dir.join("tap.gds"), self.limit);
-                let array = signoff::abutment_array(&layout.gds, &layout.top, &dir.join("array.gds"), self.limit);
+                let cell = AbutCell { gds: layout.gds.clone(), top: layout.top.clone() };
+                let array = abut::kit_array(&cell, picks, &dir.join("array.gds"), self.limit);
                 match (tap, array) {
                     (Ok(tap), Ok(array)) => Ok(Placements { tap, array }),
                     (Err(e), _) | (_, Err(e)) => Err(format!("cannot place the cell among kit cells: {e}")),

@@ -1,9 +1,9 @@
 //! `template`: the cell fits the lab's frame. Read from the GDS (gds21, flattened):
 //! areaid.standardc present with its corner at the origin, the frame's height, a width
 //! that is a whole number of sites, met1 rails across the full width, supply labels on
-//! met1, and every signal pin labelled on li1 over li1. The score is the share of items
-//! that hold.
-use super::{Check, Context, Outcome};
+//! met1, and every signal pin labelled on li1 over li1; and each side edge abuts every kit
+//! cell and the cell itself ([`edges`]). The score is the share of items that hold.
+use super::{edges, Check, Context, Outcome};
 use crate::grade::flat_gds::{Box2, FlatCell, GdsFile};
 use crate::tech::{GdsLayer, Layer, Template as Frame};
 
@@ -31,12 +31,13 @@ impl Check for Template {
             Err(e) => return Outcome::fail(format!("{e:#}")),
         };
         let pins: Vec<&str> = ctx.lab.signal_pins().collect();
-        let items = items(&flat, &frame, &pins);
+        let mut items = items(&flat, &frame, &pins);
+        items.extend(edges::items(ctx, &frame));
         let failed: Vec<String> = items.iter().filter_map(|(what, r)| r.as_ref().err().map(|e| format!("{what}: {e}"))).collect();
         let passed = items.len() - failed.len();
         let score = passed as f64 / items.len() as f64;
         let reason = if failed.is_empty() {
-            format!("{} frame, rails, areaid.standardc and {} pins on li1 as required", frame.site, pins.len())
+            format!("{} frame, rails, areaid.standardc and {} pins on li1 as required; both side edges abut the kit", frame.site, pins.len())
         } else {
             format!("{passed} of {} template items hold; first problem: {}", items.len(), failed[0])
         };

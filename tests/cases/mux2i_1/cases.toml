@@ -19,6 +19,25 @@ fails = ["lvs", "sim"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "pin: layout `A0` vs reference `A1`" }
 
+# NPC back where it was before the abutment rule (tech::NPC_BAND): one full-width band on
+# the gate contacts, y 1.175-1.545 um, instead of the template band 0.975-1.345 um. Beside
+# most kit cells the merged NPC necks to 0.17-0.20 um (npc.1 is 0.27 um); taps and copies
+# of itself hide it, so only the template's edge screen and the kit cells in the abutment
+# array show it (Magic drc(full) does not check drawn NPC).
+[[case]]
+name = "npc_old_band"
+made = "edit"
+edits = [
+  { op = "remove", layer = [95, 20], box = [0.0, 0.0, 3.68, 2.72] },
+  { op = "add", layer = [95, 20], box = [0.0, 1.175, 3.68, 1.545] },
+]
+fails = ["template", "drc_klayout"]
+passes = ["build", "drc_magic", "extract", "lvs", "sim"]
+reason = [
+  { check = "template", contains = "right edge: npc drawn at y 1.175-1.545 um would break abutment" },
+  { check = "drc_klayout", contains = "abutment array: npc.1" },
+]
+
 # A 0.20 x 0.45 um met1 island 0.10 um right of the vertical SB wire (x 1.41-1.55) and
 # 0.07 um above the S wire: met1 spacing (m1.2 is 0.14 um).
 [[case]]

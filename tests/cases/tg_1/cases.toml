@@ -8,7 +8,8 @@
 #                  mask_hints (the default) its implant layers are kept as drawn,
 #                  without them Magic regenerates implants around each diffusion
 # `fails` lists checks that must fail, `passes` checks that must pass, and `reason`
-# text the named check's reason (or details) must contain.
+# (one `{ check, contains }` or a list) text the named check's reason (or details) must
+# contain.
 
 [[case]]
 name = "reference"
@@ -22,15 +23,19 @@ file = "gatelabs__tg_1.mag"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
 # Drawn in Magic without full-width implant bands: Magic draws nsdm/psdm/hvtp tight
-# around each diffusion, too close to the kit tap's bands (only the KLayout deck checks it).
+# around each diffusion, too close to the kit tap's bands (only the KLayout deck checks it)
+# and to every kit cell's (the template's edge screen says which band is off).
 [[case]]
 name = "mag_tight_implants"
 made = "mag"
 file = "gatelabs__tg_1.mag"
 mask_hints = false
-fails = ["drc_klayout"]
-passes = ["build", "template", "drc_magic", "extract", "lvs", "sim"]
-reason = { check = "drc_klayout", contains = "nsdm.1" }
+fails = ["template", "drc_klayout"]
+passes = ["build", "drc_magic", "extract", "lvs", "sim"]
+reason = [
+  { check = "template", contains = "left edge: nsdm drawn at y 0.110-0.780 um would break abutment" },
+  { check = "drc_klayout", contains = "nsdm.1" },
+]
 
 [[case]]
 name = "bad_syntax"
