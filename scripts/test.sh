@@ -17,3 +17,5 @@ stage "integration tests (tools)" cargo test --release --test '*'
 stage "build every cell" make --no-print-directory cells
 stage "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real
 stage "allcells block with a damaged LEF (must be rejected)" bash blocks/allcells/run.sh damaged
+stage "allcells block, our cells abutting each other" bash blocks/allcells/run.sh abutted
+stage "allcells block abutting, one NPC band moved (must be rejected)" bash blocks/allcells/run.sh abutted-damaged
