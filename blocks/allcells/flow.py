@@ -787,10 +787,10 @@ def main():
         # moved NPC necks where the cell meets its neighbours: only the kit deck checks drawn NPC
         signoff = {n: o for n, o, _ in checks}
         reached = "klayout drc" in signoff
-        if reached and kcats.get("npc.1", 0) > 0:
+        if reached and kcats.get("npc.1", 0) > 0 and signoff.get("abutted rows, moved", True):
             log(f"RESULT: PASS (damaged copy rejected: klayout drc reports npc.1 x{kcats['npc.1']} as required)")
             return 0
-        log("RESULT: FAIL (the kit deck did not report npc.1 on the moved NPC band)" if reached else
+        log("RESULT: FAIL (the kit deck did not report npc.1 on the moved NPC band, or the row check missed a moved cell)" if reached else
             "RESULT: FAIL (damaged run did not reach sign-off; cannot show the check catches it)")
         return 1
     if a.damage:
