@@ -50,9 +50,13 @@ fn grading_time_per_submission_and_per_check() {
     println!("reference alone: {:.2} s\n{}", alone.seconds, per_check(std::slice::from_ref(&alone)));
     let cell = format!("gatelabs__{lab}");
     let limit = gatelabs::grade::TOOL_LIMIT;
+    let start = Instant::now();
+    let abut_cell = gatelabs::signoff::AbutCell { gds: reference.clone(), top: cell.clone() };
+    let screen = gatelabs::signoff::abut::screen(std::slice::from_ref(&abut_cell), &dir.join("abut"), limit).unwrap();
+    println!("of template, the kit edge screen: {:.2} s", start.elapsed().as_secs_f64());
     let tap = gatelabs::signoff::tap_wrap(&reference, &cell, &dir.join("placed/tap.gds"), limit).unwrap();
-    let array = gatelabs::signoff::abutment_array(&reference, &cell, &dir.join("placed/array.gds"), limit).unwrap();
-    println!("of drc_magic, placing the cell (tap wrap + array): {:.2} s", tap.seconds + array.seconds);
+    let array = gatelabs::signoff::abut::kit_array(&abut_cell, &screen.cover, &dir.join("placed/array.gds"), limit).unwrap();
+    println!("of drc_magic, placing the cell (tap wrap + array beside {} kit cells): {:.2} s", screen.cover.len(), tap.seconds + array.seconds);
 
     let start = Instant::now();
     let grades = grader.grade_all(&paths);

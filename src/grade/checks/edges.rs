@@ -92,3 +92,18 @@ fn ranges_um(ranges: impl Iterator<Item = (i64, i64)>) -> String {
 fn um(nm: i64) -> String {
     format!("{:.3}", nm as f64 / 1e3)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_template_band_is_named_or_the_keepback_given() {
+        let frame = tech::unithd();
+        let (lo, hi) = tech::NPC_BAND;
+        let npc = template_band(&frame, &tech::edge_layer(Layer::Npc));
+        assert!(npc.ends_with(&format!("y {}-{} um", um(lo), um(hi))), "{npc}");
+        let lvtn = tech::edge_layer(Layer::Lvtn);
+        assert!(template_band(&frame, &lvtn).contains(&format!("keep it {} um inside", um(lvtn.keepback))));
+    }
+}
