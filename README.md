@@ -35,12 +35,14 @@ Five labs, each a reference cell in `cells/<lab>/` and a student skeleton plus l
     ./target/release/gatelabs grade --lab mux2i_1 class/ --csv book.csv   # a folder, in parallel
 
 A submission is a completed `<lab>.sym` + `<lab>.route`, or a `.mag`/`.gds` drawn in Magic
-or KLayout. Checks: build, template, Magic DRC and the kit KLayout deck (between taps and
-in an abutment array; a PNG with the markers on failure), extraction, netgen LVS against
+or KLayout. Checks: build, template (with a screen of each side edge against every kit
+cell: a band that would break abutment is named with its layer, side and y-range), Magic DRC
+and the kit KLayout deck (between taps, and in an abutment array with itself and beside kit
+cells of every kit edge profile; a PNG with the markers on failure), extraction, netgen LVS against
 the lab's CDL, and one ngspice session per cell on the extracted netlist at tt 27 C and
 ss 125 C with every input vector, compared with the lab's Verilog model run in iverilog.
-`--json` for machines; exit status 0 only when every check passes. About 6 s per
-submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
+`--json` for machines; exit status 0 only when every check passes. About 6-10 s per
+submission alone (KLayout's deck is over half of it: docs/bench/grader.md).
 
 ## Layout of the repository
 
@@ -60,7 +62,9 @@ submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
 - `lib/`: Liberty per corner (`gatelabs__tt_027C_1v80.lib`, ...) from our own ngspice runs
   on the extracted netlists; `make temps` regenerates all nine corners.
 - `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
-  cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`).
+  cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`); the
+  `abutted` variant (`blocks/allcells/run.sh abutted`) places our cells abutting each other
+  directly in two rows, no fill between them (docs/signoff.md).
 - `docs/`: measurements (`m1.md`) and benchmark reports (`bench/`).
 
 ## The template

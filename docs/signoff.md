@@ -118,3 +118,67 @@ KLayout 5.6-10.6 s per check (up to 8.8 / 15.7 / 17.0 s when the machine was bus
 13-25 s per check. `tests/signoff_abut.rs` (clean check, damaged-NPC check, lvtn screen)
 took 42.0 s pinned to two cores (`taskset -c 0,1`): that is what it adds to CI. The
 screen grows with (our cells) x 442, the pair rows with (our cells)^2 in 2 x (our cells) rows.
+
+## In the grader
+
+The grader (`gatelabs grade`) uses the same screen and the same kit cover on each submission
+(`src/grade/checks/edges.rs`, `Context::edge_screen`):
+
+- **`template`** gains one item per side edge: the screen meets that edge with both sides of
+  all 442 kit cells and of the submission itself. A failing edge layer is named with the
+  y-range drawn at the edge, the first error (rule, y-range, which kit cell side), how many
+  kit cell sides and own sides it breaks, and the template's band on that layer. The lab
+  case `mux2i_1/npc_old_band` (NPC band moved back to 1.175-1.545 um) reads:
+
+  ```
+  template 0.87  13 of 15 template items hold; first problem: left edge: npc drawn at y 1.175-1.545 um
+                 would break abutment: merged npc narrower than 0.270 um at y 1.175-1.345 um beside the
+                 left side of sky130_fd_sc_hd__a2111o_1, and so beside 824 of 884 kit cell sides and 0 of
+                 2 of its own; the template's npc band at the side edges is y 0.975-1.345 um
+  drc_magic   1.00  clean between kit taps and in the abutment array (with itself and beside kit cells)
+  drc_klayout 0.00  violations: 56 in the abutment array (npc.1 x54, npc.2 x2)
+  ```
+
+  and `tg_1/mag_tight_implants` (implants Magic draws tight around each diffusion) now fails
+  `template` too: `left edge: nsdm drawn at y 0.110-0.780 um would break abutment ... beside
+  884 of 884 kit cell sides`.
+- **`drc_magic` / `drc_klayout`**: the abutment array (two rows, C|C, C|M, M|C between taps)
+  now also holds the submission on both sides of each of the 22 kit cells of the cover
+  (`abut::kit_array`, one layout, so each deck still runs twice per submission, not three
+  times). Magic drc(full) does not check drawn NPC, so the npc case passes `drc_magic`.
+
+The references of all five labs still pass every check (`tests/grade_cases.rs`). Cost: see
+docs/bench/grader.md (tg_1 reference alone 7.7 s before, 10.5 s after; a folder of 50 on four
+threads 4.0 s per submission before, 5.6 s after, in one session one after the other).
+`cargo test --release --test grade_cases` pinned to two cores (`taskset -c 0,1`, load average
+15-20 from other jobs): 200 s before, 339 s after (one more case: npc_old_band).
+
+## The allcells block with our cells abutting
+
+`blocks/allcells/run.sh abutted` (`flow.py --abut`) puts every listed cell twice into the
+block, fixed right after tapcell (`blocks/allcells/abut_place.tcl`, ORFS `POST_TAPCELL_TCL`):
+`tap | tg_1 | mux2i_1 | xnx2_1 | cplsum_1 | tgmaj_1 | tap` in an R0 row near the core's
+middle and the same cells in reverse order in the flipped row right above (sharing its VPWR
+rail); tapcell's taps where the rows go are removed. No fill or other cell sits between them:
+the run checks that in `6_final.def` (each x + width = the next x, one y per row, N then FS,
+one row apart). Then the same sign-off as the plain block. Run pinned to two cores:
+
+```
+  ok   orfs               6_final.gds written; 0 ERROR lines
+  ok   router drc         0 violations in 5_route_drc.rpt
+  ok   all cells placed   5 of our cells in 6_final.v
+  ok   abutted rows       2 rows of 5 cells, 8 junctions with no gap, the second flipped on the first
+  ok   magic drc(full)    0 errors
+  ok   klayout drc        0 items
+  ok   netgen lvs         Final result: Circuits match uniquely.
+  ok   opensta            wns 0.0
+RESULT: PASS (allcells block, 5 cells: tg_1 mux2i_1 xnx2_1 cplsum_1 tgmaj_1)
+84.38 s wall
+```
+
+Its damaged copy, `run.sh abutted-damaged` (`--damage-npc mux2i_1`), moves mux2i_1's NPC band
+0.2 um up (1.175-1.545 um, where it sat before the template rule) in the GDS the flow merges;
+it must end with the kit deck reporting npc.1 (it did: `klayout drc 4 items; npc.1:4`, Magic
+0, LVS unique), and the row check run on a copy of the DEF with one cell a site to the right
+must see the gap (`u0_tg_1 | u1_mux2i_1: gap 0.460 um`). 76.6 s pinned to two cores. Both
+are stages of `make test` (scripts/test.sh).

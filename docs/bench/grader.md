@@ -68,3 +68,30 @@ contention every tool run stretches, so compare shares rather than seconds):
 - The largest possible saving is outside the grader: one KLayout run over a GDS holding
   both placements (or many submissions' placements side by side) would pay the rule
   loading once instead of twice per submission.
+
+## Abutment checks added (issue 10, item 4): before and after
+
+`template` now runs the kit edge screen on the submission, and the abutment array of both DRC
+checks also places it beside the 22 kit cells covering every kit edge profile (still two
+deck runs per check). Measured with the same ignored test, `RAYON_NUM_THREADS=4`, the
+before build (main at 588ff3d) and the after build run one after the other in one session
+on the shared machine (load average 19-24 from other jobs, so absolute seconds are high):
+
+| | before | after | after / before |
+|---|---:|---:|---:|
+| tg_1 reference alone | 7.68 s | 10.45 s | 1.36 |
+| of it: template (edge screen) | 0.00 s | 1.00 s (screen 0.93 s) | |
+| of it: drc_magic (incl. placing) | 1.52 s | 2.22 s | 1.46 |
+| of it: drc_klayout | 5.57 s | 6.54 s | 1.17 |
+| placing tap wrap + array | 0.68 s | 0.38 s (array beside 22 kit cells) | |
+| folder of 50, 4 threads, wall per submission | 4.00 s | 5.60 s | 1.40 |
+| folder of 50, checks summed | 770.7 s | 1153.8 s | 1.50 |
+| of the folder: template | 0.0 s | 90.6 s | |
+| of the folder: drc_magic | 190.9 s | 269.6 s | 1.41 |
+| of the folder: drc_klayout | 526.8 s | 723.7 s | 1.37 |
+
+`cargo test --release --test grade_cases` pinned to two cores (`taskset -c 0,1`): 200 s
+before, 339 s after (which also grades one more case, mux2i_1/npc_old_band).
+
+The screen reads the kit GDS and cuts the edge windows of all 442 kit cells on every call;
+caching them per grader run is the obvious next saving (about 0.9 s of the 1.0 s).
