@@ -18,7 +18,9 @@ Run the tests (what CI runs through `.ci/run`):
 
 `make test` prints each stage's wall time; from a fresh clone it took 485 s pinned to
 two cores (integration tests 237 s, the OpenROAD block and its damaged copy about 50 s
-each) and about 5 minutes on eight.
+each) and about 5 minutes on eight. With the abutted block and its damaged copy (two more
+stages, 35 s and 39 s) it took 529 s pinned to two cores on a shared machine, the Rust
+build already warm (integration tests 296 s, each block stage 34-39 s).
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmark), `make block` (the OpenROAD block), `make temps` (Liberty for

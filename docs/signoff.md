@@ -150,8 +150,9 @@ The grader (`gatelabs grade`) uses the same screen and the same kit cover on eac
 The references of all five labs still pass every check (`tests/grade_cases.rs`). Cost: see
 docs/bench/grader.md (tg_1 reference alone 7.7 s before, 10.5 s after; a folder of 50 on four
 threads 4.0 s per submission before, 5.6 s after, in one session one after the other).
-`cargo test --release --test grade_cases` pinned to two cores (`taskset -c 0,1`, load average
-15-20 from other jobs): 200 s before, 339 s after (one more case: npc_old_band).
+`cargo test --release --test grade_cases` pinned to two cores (`taskset -c 0,1`), before and
+after back to back at load average 13: 141 s before, 158 s after (which grades one more case,
+npc_old_band); an earlier pair at load 15-20, not back to back, gave 200 s and 339 s.
 
 ## The allcells block with our cells abutting
 
@@ -181,4 +182,6 @@ Its damaged copy, `run.sh abutted-damaged` (`--damage-npc mux2i_1`), moves mux2i
 it must end with the kit deck reporting npc.1 (it did: `klayout drc 4 items; npc.1:4`, Magic
 0, LVS unique), and the row check run on a copy of the DEF with one cell a site to the right
 must see the gap (`u0_tg_1 | u1_mux2i_1: gap 0.460 um`). 76.6 s pinned to two cores. Both
-are stages of `make test` (scripts/test.sh).
+are stages of `make test` (scripts/test.sh); in a full `make test` pinned to two cores (529 s,
+load average 10-14) they took 35 s and 39 s, like the plain block (35 s) and its damaged copy
+(34 s).

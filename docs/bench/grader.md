@@ -90,8 +90,10 @@ on the shared machine (load average 19-24 from other jobs, so absolute seconds a
 | of the folder: drc_magic | 190.9 s | 269.6 s | 1.41 |
 | of the folder: drc_klayout | 526.8 s | 723.7 s | 1.37 |
 
-`cargo test --release --test grade_cases` pinned to two cores (`taskset -c 0,1`): 200 s
-before, 339 s after (which also grades one more case, mux2i_1/npc_old_band).
+`cargo test --release --test grade_cases` pinned to two cores (`taskset -c 0,1`), back to back
+at load average 13: 141 s before, 158 s after (1.12; after also grades one more case,
+mux2i_1/npc_old_band). An earlier pair 15 minutes apart at load 15-20 gave 200 s and 339 s:
+on this shared machine only back-to-back pairs compare.
 
 The screen reads the kit GDS and cuts the edge windows of all 442 kit cells on every call;
 caching them per grader run is the obvious next saving (about 0.9 s of the 1.0 s).
