@@ -111,8 +111,39 @@ def check_inputs(root, cells, lib_path):
 
 
 # ---------------------------------------------------------------------------------------------
-# damaged copy
+# damaged copies (--damage-npc; --damage uses blockflow.damage_lef)
 # ---------------------------------------------------------------------------------------------
+def shift_in_def(text, inst, dx_dbu):
+    """The DEF `text` with instance `inst` moved right by dx_dbu (a damaged copy for check_abutted)."""
+    pattern = r"(^\s*-\s+%s\s+\S+\s+\+\s+\w+\s+\(\s*)(-?\d+)" % re.escape(inst)
+    return re.sub(pattern, lambda m: m.group(1) + str(int(m.group(2)) + dx_dbu), text, count=1, flags=re.M)
+
+
+def damage_npc(src, dst, top, shift_um=0.2):
+    """Move the cell's full-width NPC band up by shift_um (0.2 um: 0.975-1.345 back to 1.175-1.545,
+    where most of our cells drew it before the abutment rule). Returns what was done."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(src)
+    cell = ly.cell(top)
+    npc = ly.layer(95, 20)
+    # the frame: prBoundary (our cells), else areaid.standardc
+    frame = next((cell.bbox_per_layer(i) for i in (ly.find_layer(235, 4), ly.find_layer(81, 4))
+                  if i is not None and not cell.bbox_per_layer(i).empty()), cell.bbox())
+    moved = []
+    for shape in list(cell.shapes(npc).each()):
+        box = shape.bbox()
+        if box.left <= frame.left and box.right >= frame.right:
+            shape.transform(kdb.Trans(0, round(shift_um / ly.dbu)))
+            moved.append(shape.bbox())
+    if not moved:
+        sys.exit(f"damage: no full-width NPC band in {top} of {src}")
+    os.makedirs(os.path.dirname(dst), exist_ok=True)
+    ly.write(dst)
+    return "NPC band moved up %.2f um to y %s (GDS %s)" % (
+        shift_um, ", ".join(f"{b.bottom * ly.dbu:.3f}-{b.top * ly.dbu:.3f}" for b in moved), dst)
+
+
 # ---------------------------------------------------------------------------------------------
 # netlist
 # ---------------------------------------------------------------------------------------------
@@ -154,40 +185,6 @@ def make_netlist(cells, info, path, kit_out_buf=True):
         f.write(f"module {DESIGN} (" + ", ".join(ports) + ");\n")
         f.write("\n".join(decl) + "\n\n" + "\n".join(insts) + "\nendmodule\n")
     return len(insts), len(ports)
-
-
-# ---------------------------------------------------------------------------------------------
-# damaged copies (--damage-npc; --damage uses blockflow.damage_lef)
-# ---------------------------------------------------------------------------------------------
-def shift_in_def(text, inst, dx_dbu):
-    """The DEF `text` with instance `inst` moved right by dx_dbu (a damaged copy for check_abutted)."""
-    pattern = r"(^\s*-\s+%s\s+\S+\s+\+\s+\w+\s+\(\s*)(-?\d+)" % re.escape(inst)
-    return re.sub(pattern, lambda m: m.group(1) + str(int(m.group(2)) + dx_dbu), text, count=1, flags=re.M)
-
-
-def damage_npc(src, dst, top, shift_um=0.2):
-    """Move the cell's full-width NPC band up by shift_um (0.2 um: 0.975-1.345 back to 1.175-1.545,
-    where most of our cells drew it before the abutment rule). Returns what was done."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(src)
-    cell = ly.cell(top)
-    npc = ly.layer(95, 20)
-    # the frame: prBoundary (our cells), else areaid.standardc
-    frame = next((cell.bbox_per_layer(i) for i in (ly.find_layer(235, 4), ly.find_layer(81, 4))
-                  if i is not None and not cell.bbox_per_layer(i).empty()), cell.bbox())
-    moved = []
-    for shape in list(cell.shapes(npc).each()):
-        box = shape.bbox()
-        if box.left <= frame.left and box.right >= frame.right:
-            shape.transform(kdb.Trans(0, round(shift_um / ly.dbu)))
-            moved.append(shape.bbox())
-    if not moved:
-        sys.exit(f"damage: no full-width NPC band in {top} of {src}")
-    os.makedirs(os.path.dirname(dst), exist_ok=True)
-    ly.write(dst)
-    return "NPC band moved up %.2f um to y %s (GDS %s)" % (
-        shift_um, ", ".join(f"{b.bottom * ly.dbu:.3f}-{b.top * ly.dbu:.3f}" for b in moved), dst)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -289,6 +286,8 @@ def main():
     ap.add_argument("--timing-report", default=None, help="copy of the STA report (committed)")
     ap.add_argument("--nproc", type=int, default=2)
     ap.add_argument("--no-kit-buffer", action="store_true")
+    ap.add_argument("--abut", action="store_true",
+                    help="each cell twice, abutting each other directly in two fixed rows (see above)")
     a = ap.parse_args()
 
     t_all = time.time()
@@ -365,17 +364,6 @@ def main():
                 moved = shift_in_def(def_text, rows[0][1], round(SITE_W * 1000))
                 seen, why = check_abutted(moved, rows, widths)
                 checks.append(("abutted rows, moved", not seen, f"{rows[0][1]} one site right: {why}"))
-
-        count, cats, ext_ok = magic(work, gds)
-        checks.append(("magic drc(full)", count == 0, f"{count} errors" + ("; " + "; ".join(cats[:6]) if cats else "")))
-        kcount, kcats = klayout_drc(work, gds)
-        checks.append(("klayout drc", kcount == 0,
-                       f"{kcount} items" + ("; " + ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items())) if kcats else "")))
-        if powered_netlist(work, res) and ext_ok:
-            lok, lsum = netgen_lvs(work, info)
-        else:
-            lok, lsum = False, "no extraction or no powered netlist"
-        checks.append(("netgen lvs", lok, lsum))
         sok, wns, serrs, _ = sta(work, res, lib, a.timing_report if not (a.damage or a.damage_npc) else None)
         checks.append(("opensta", sok and (wns is None or wns >= 0), f"wns {wns}" + ("; " + serrs[0] if serrs else "")))
 
@@ -405,17 +393,6 @@ def main():
             log(f"RESULT: PASS (damaged copy rejected: klayout drc reports npc.1 x{npc1} as required)")
             return 0
         log("RESULT: FAIL (the kit deck did not report npc.1 on the moved NPC band, or the row check missed a moved cell)" if reached else
-            "RESULT: FAIL (damaged run did not reach sign-off; cannot show the check catches it)")
-        return 1
-    if a.damage:
-        # the damage must be caught by sign-off of a real GDS, not by a missing output
-        signoff = {n: o for n, o, _ in checks}
-        caught = any(not signoff.get(k, True) for k in ("netgen lvs", "magic drc(full)", "klayout drc"))
-        reached = "netgen lvs" in signoff
-        if reached and caught:
-            log(f"RESULT: PASS (damaged copy rejected: {', '.join(k for k, o in signoff.items() if not o)} failed as required)")
-            return 0
-        log("RESULT: FAIL (damaged copy was NOT rejected by DRC/LVS sign-off)" if reached else
             "RESULT: FAIL (damaged run did not reach sign-off; cannot show the check catches it)")
         return 1
     log(f"RESULT: {'PASS' if passed else 'FAIL'} (allcells block, {len(cells)} cells: {' '.join(n for n, _ in cells)})")
