@@ -1,5 +1,6 @@
 //! `drc_magic` and `drc_klayout`: Magic `drc(full)` and the kit's KLayout deck, each on
-//! the cell between kit taps and in the two-row abutment array (a multi-height cell also
+//! the cell between kit taps and in the two-row abutment array, which also holds the cell
+//! on both sides of kit cells showing every kit edge profile (a multi-height cell also
 //! between single-height kit rows). Reports rule names,
 //! counts and first marker boxes; a failing context is drawn to a PNG with its markers.
 use super::{Check, Context, Outcome};
@@ -46,7 +47,7 @@ impl Check for Drc {
         // All contexts at once: they are independent tool runs.
         use rayon::prelude::*;
         let reports: Vec<_> = contexts.par_iter().map(check).collect();
-        let clean = if contexts.len() > 2 { "clean between kit taps, in the abutment array and between kit rows" } else { "clean between kit taps and in the abutment array" };
+        let clean = if contexts.len() > 2 { "clean between kit taps, in the abutment array (with itself and beside kit cells) and between kit rows" } else { "clean between kit taps and in the abutment array (with itself and beside kit cells)" };
         for ((context, placed), result) in contexts.into_iter().zip(reports) {
             let slug = slug(context);
             match result {

@@ -62,12 +62,14 @@ M2 labs (adders, `docs/m2.md`): `xnx8_1` (XOR-XNOR module from A and B alone), `
 (half adder), and `cplsum_1` redone as a true CPL sum with `nfet_01v8_lvt` pass devices.
 
 A submission is a completed `<lab>.sym` + `<lab>.route`, or a `.mag`/`.gds` drawn in Magic
-or KLayout. Checks: build, template, Magic DRC and the kit KLayout deck (between taps and
-in an abutment array; a PNG with the markers on failure), extraction, netgen LVS against
+or KLayout. Checks: build, template (with a screen of each side edge against every kit
+cell: a band that would break abutment is named with its layer, side and y-range), Magic DRC
+and the kit KLayout deck (between taps, and in an abutment array with itself and beside kit
+cells of every kit edge profile; a PNG with the markers on failure), extraction, netgen LVS against
 the lab's CDL, and one ngspice session per cell on the extracted netlist at tt 27 C and
 ss 125 C with every input vector (each checked output level reached from the opposite one, so a held charge cannot pass), compared with the lab's Verilog model run in iverilog.
-`--json` for machines; exit status 0 only when every check passes. About 6 s per
-submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
+`--json` for machines; exit status 0 only when every check passes. About 6-10 s per
+submission alone (KLayout's deck is over half of it: docs/bench/grader.md).
 
 ## The M3 labs: crossing supply domains
 
@@ -100,7 +102,9 @@ and what is left: `docs/m3.md`.
   default arcs and limits derived from max_transition (docs/liberty.md); `make temps`
   regenerates all nine corners.
 - `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
-  cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`).
+  cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`); the
+  `abutted` variant (`blocks/allcells/run.sh abutted`) places our cells abutting each other
+  directly in two rows, no fill between them (docs/signoff.md).
   `blocks/chains/`: the ripple-carry chains (`make chains`); `blocks/common/`: the ORFS and
   sign-off steps both share.
 - `docs/`: measurements (`m1.md`; `m2.md` with `m2/` from `make adders`, `m2_cells.md`,
