@@ -5,7 +5,7 @@ MACRO gatelabs__cplsum_1
     CLASS CORE  ;
     FOREIGN gatelabs__cplsum_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 4.140 BY 2.720 ;
+    SIZE 5.060 BY 2.720 ;
     SYMMETRY X Y ;
     SITE unithd ;
     PIN CIN
@@ -13,18 +13,19 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.115 0.330 2.285 0.660 ;
-                RECT 0.435 1.195 0.605 1.525 ;
-                RECT 2.115 0.425 2.285 0.935 ;
-                RECT 1.875 0.765 2.285 0.935 ;
-                RECT 0.435 0.765 0.845 0.935 ;
-                RECT 0.435 0.765 0.605 1.445 ;
-                RECT 1.875 0.765 2.045 0.935 ;
-                RECT 0.675 0.765 0.845 0.935 ;
+                RECT 3.075 0.330 3.245 0.660 ;
+                RECT 1.395 1.195 1.565 1.525 ;
+                RECT 3.075 0.425 3.245 0.765 ;
+                RECT 2.835 0.595 3.245 0.765 ;
+                RECT 1.395 0.935 1.565 1.445 ;
+                RECT 2.835 0.595 3.005 0.765 ;
+                RECT 1.395 0.935 1.565 1.105 ;
             LAYER met1 ;
-                RECT 0.690 0.780 2.030 0.920 ;
-                RECT 1.815 0.735 2.105 0.965 ;
-                RECT 0.615 0.735 0.905 0.965 ;
+                RECT 1.410 0.610 2.990 0.750 ;
+                RECT 1.410 0.610 1.550 1.090 ;
+                RECT 2.775 0.565 3.065 0.795 ;
+                RECT 1.365 0.875 1.595 1.165 ;
+                RECT 1.410 0.750 1.595 0.875 ;
         END
     END CIN
     PIN H
@@ -32,7 +33,7 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.355 1.195 2.525 1.525 ;
+                RECT 3.315 1.195 3.485 1.525 ;
         END
     END H
     PIN HN
@@ -40,7 +41,7 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.835 1.195 3.005 1.525 ;
+                RECT 3.795 1.195 3.965 1.525 ;
         END
     END HN
     PIN S
@@ -48,16 +49,27 @@ MACRO gatelabs__cplsum_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.155 0.255 1.325 0.925 ;
-                RECT 1.155 2.135 1.325 2.465 ;
-                RECT 3.315 1.195 3.485 1.525 ;
-                RECT 1.155 0.425 1.565 0.595 ;
-                RECT 1.395 0.425 1.565 2.465 ;
-                RECT 1.155 2.295 1.565 2.465 ;
-                RECT 1.395 1.785 3.485 1.955 ;
-                RECT 3.315 1.275 3.485 1.955 ;
-                RECT 1.325 0.425 1.395 0.925 ;
-                RECT 1.325 2.135 1.395 2.465 ;
+                RECT 2.115 0.330 2.285 0.660 ;
+                RECT 2.115 2.135 2.285 2.465 ;
+                RECT 4.275 1.195 4.445 1.525 ;
+                RECT 2.115 0.425 2.525 0.595 ;
+                RECT 2.355 0.425 2.525 1.615 ;
+                RECT 2.355 2.125 2.525 2.465 ;
+                RECT 2.115 2.295 2.525 2.465 ;
+                RECT 4.275 1.275 4.445 1.615 ;
+                RECT 2.355 1.445 2.525 1.615 ;
+                RECT 2.355 2.125 2.525 2.295 ;
+                RECT 4.275 1.445 4.445 1.615 ;
+                RECT 2.285 0.425 2.355 0.660 ;
+                RECT 2.285 2.135 2.355 2.465 ;
+                RECT 2.285 2.135 2.355 2.295 ;
+            LAYER met1 ;
+                RECT 2.370 1.460 2.510 2.280 ;
+                RECT 2.370 1.630 4.430 1.770 ;
+                RECT 4.290 1.460 4.430 1.770 ;
+                RECT 2.325 1.385 2.555 1.675 ;
+                RECT 2.295 2.095 2.585 2.325 ;
+                RECT 4.245 1.385 4.475 1.675 ;
         END
     END S
     PIN VGND
@@ -66,7 +78,7 @@ MACRO gatelabs__cplsum_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 4.140 0.240 ;
+                RECT 0.000 -0.240 5.060 0.240 ;
         END
     END VGND
     PIN VNB
@@ -74,7 +86,7 @@ MACRO gatelabs__cplsum_1
         USE GROUND ;
         PORT
             LAYER pwell ;
-                RECT 0.000 0.000 4.140 1.015 ;
+                RECT 0.000 0.000 5.060 1.015 ;
         END
     END VNB
     PIN VPB
@@ -82,7 +94,7 @@ MACRO gatelabs__cplsum_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 4.330 2.910 ;
+                RECT -0.190 1.305 5.250 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -91,61 +103,58 @@ MACRO gatelabs__cplsum_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 4.140 2.960 ;
+                RECT 0.000 2.480 5.060 2.960 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 0.195 0.255 0.365 0.585 ;
-            RECT 0.675 0.255 0.845 0.585 ;
-            RECT 2.595 0.330 2.765 0.660 ;
-            RECT 3.075 0.330 3.245 0.660 ;
-            RECT 0.195 2.135 0.365 2.465 ;
-            RECT 0.675 2.135 0.845 2.465 ;
-            RECT 3.075 2.135 3.245 2.465 ;
-            RECT 3.555 2.135 3.725 2.465 ;
-            RECT 0.915 1.195 1.085 1.525 ;
-            RECT 0.000 -0.085 4.140 0.085 ;
-            RECT 0.000 2.635 4.140 2.805 ;
-            RECT 0.195 0.255 0.365 0.595 ;
-            RECT 0.195 1.785 0.365 2.465 ;
-            RECT 0.195 0.425 0.365 0.595 ;
-            RECT 0.195 1.785 0.365 1.955 ;
-            RECT 3.075 0.425 3.245 0.595 ;
-            RECT 2.595 0.425 2.765 0.935 ;
-            RECT 3.075 2.125 3.245 2.465 ;
-            RECT 0.915 1.275 1.085 1.785 ;
-            RECT 2.595 0.765 2.765 0.935 ;
-            RECT 3.075 2.125 3.245 2.295 ;
-            RECT 0.915 1.615 1.085 1.785 ;
-            RECT 0.675 -0.085 0.845 0.425 ;
-            RECT 0.675 2.295 0.845 2.805 ;
-            RECT 0.675 2.635 3.725 2.805 ;
-            RECT 3.555 2.295 3.725 2.805 ;
+            RECT 1.155 0.330 1.325 0.660 ;
+            RECT 1.635 0.330 1.805 0.660 ;
+            RECT 3.555 0.330 3.725 0.660 ;
+            RECT 4.035 0.330 4.205 0.660 ;
+            RECT 1.155 2.135 1.325 2.465 ;
+            RECT 1.635 2.135 1.805 2.465 ;
+            RECT 4.035 2.135 4.205 2.465 ;
+            RECT 4.515 2.135 4.685 2.465 ;
+            RECT 1.875 1.195 2.045 1.525 ;
+            RECT 0.000 -0.085 5.060 0.085 ;
+            RECT 0.000 2.635 5.060 2.805 ;
+            RECT 0.915 0.425 1.325 0.595 ;
+            RECT 0.915 0.425 1.085 2.465 ;
+            RECT 0.915 2.295 1.325 2.465 ;
+            RECT 0.915 1.785 4.925 1.955 ;
+            RECT 4.755 0.425 4.925 1.955 ;
+            RECT 4.035 0.425 4.925 0.595 ;
+            RECT 3.555 0.425 3.725 0.935 ;
+            RECT 1.875 0.935 2.045 1.445 ;
+            RECT 4.035 2.125 4.205 2.465 ;
+            RECT 3.555 0.765 3.725 0.935 ;
+            RECT 1.875 0.935 2.045 1.105 ;
+            RECT 4.035 2.125 4.205 2.295 ;
+            RECT 1.635 -0.085 1.805 0.595 ;
+            RECT 1.635 2.295 1.805 2.805 ;
+            RECT 1.635 2.635 4.685 2.805 ;
+            RECT 4.515 2.295 4.685 2.805 ;
+            RECT 1.085 0.425 1.155 0.660 ;
+            RECT 1.085 2.135 1.155 2.465 ;
         LAYER met1 ;
-            RECT 0.210 0.440 0.350 1.940 ;
-            RECT 0.210 0.440 3.230 0.580 ;
-            RECT 0.135 0.395 0.425 0.625 ;
-            RECT 0.165 1.725 0.395 2.015 ;
-            RECT 3.015 0.395 3.305 0.625 ;
-            RECT 2.610 0.780 2.750 1.090 ;
-            RECT 2.610 0.950 3.470 1.090 ;
-            RECT 3.330 0.950 3.470 2.280 ;
-            RECT 3.090 2.140 3.470 2.280 ;
-            RECT 0.930 1.630 3.470 1.770 ;
-            RECT 2.535 0.735 2.825 0.965 ;
-            RECT 3.015 2.095 3.305 2.325 ;
-            RECT 0.855 1.585 1.145 1.815 ;
-            RECT 3.305 2.095 3.330 2.280 ;
+            RECT 3.570 0.780 3.710 1.090 ;
+            RECT 1.890 0.950 3.710 1.090 ;
+            RECT 3.570 0.950 4.910 1.090 ;
+            RECT 4.770 0.950 4.910 2.280 ;
+            RECT 4.050 2.140 4.910 2.280 ;
+            RECT 3.525 0.705 3.755 0.995 ;
+            RECT 1.815 0.905 2.105 1.135 ;
+            RECT 3.975 2.095 4.265 2.325 ;
         LAYER mcon ;
-            RECT 0.195 0.425 0.365 0.595 ;
-            RECT 0.195 1.785 0.365 1.955 ;
-            RECT 3.075 0.425 3.245 0.595 ;
-            RECT 2.595 0.765 2.765 0.935 ;
-            RECT 3.075 2.125 3.245 2.295 ;
-            RECT 0.915 1.615 1.085 1.785 ;
-            RECT 1.875 0.765 2.045 0.935 ;
-            RECT 0.675 0.765 0.845 0.935 ;
+            RECT 3.555 0.765 3.725 0.935 ;
+            RECT 1.875 0.935 2.045 1.105 ;
+            RECT 4.035 2.125 4.205 2.295 ;
+            RECT 2.835 0.595 3.005 0.765 ;
+            RECT 1.395 0.935 1.565 1.105 ;
+            RECT 2.355 1.445 2.525 1.615 ;
+            RECT 2.355 2.125 2.525 2.295 ;
+            RECT 4.275 1.445 4.445 1.615 ;
     END
 END gatelabs__cplsum_1
 END LIBRARY

@@ -1,41 +1,41 @@
 # Grader cases of lab cplsum_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
 #
 # Reference geometry (built from cells/cplsum_1): diffusion contact column k at
-# x = 0.28 + 0.24 k, n contacts at y = 0.42 (the raised lvt pass pair's at y = 0.495),
-# p contacts at y = 2.30, gate contacts at y = 1.36. n: CINN (0.28) VGND (0.76) PN (1.24);
-# lvt: CIN (2.20) PN (2.68) CINN (3.16); p: CINN VPWR PN over the n inverters, PN (3.16)
-# VPWR (3.64) for the restorer, whose gate (net S) is the gate contact at x 3.40.
+# x = 0.28 + 0.24 k, n contacts (all lvt, raised) at y = 0.495, p contacts at y = 2.30,
+# gate contacts at y = 1.36. n: CINN (1.24) VGND (1.72) S (2.20) | CIN (3.16) PN (3.64)
+# CINN (4.12); p: CINN VPWR S over the n inverters, PN (4.12) VPWR (4.60) for the
+# restorer, whose gate (net S) is the gate contact at x 4.36.
 
 [[case]]
 name = "reference"
 submission = "../../../cells/cplsum_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
-# The planted M2 fault: the level restorer's gate cut. The poly licon at x 3.40 (net S)
+# The planted M2 fault: the level restorer's gate cut. The poly licon at x 4.36 (net S)
 # is gone, so the restorer pfet's gate floats instead of following S.
 [[case]]
 name = "restorer_gate_cut"
 made = "edit"
-edits = [{ op = "remove", layer = [66, 44], box = [3.32, 1.28, 3.48, 1.44] }]
+edits = [{ op = "remove", layer = [66, 44], box = [4.28, 1.28, 4.44, 1.44] }]
 fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.45 x 0.19 um met1 island 0.10 um above the PN wire (y 0.95-1.09): met1 spacing
+# A 0.45 x 0.19 um met1 island 0.10 um above the PN wire (y 0.95-1.09, x 1.89-3.71): met1 spacing
 # (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [2.70, 1.19, 3.15, 1.38] }]
+edits = [{ op = "add", layer = [68, 20], box = [2.80, 1.19, 3.25, 1.38] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
 
-# The licon joining the lvt pass pair's shared node (x 2.68) to net PN is gone.
+# The licon joining the lvt pass pair's shared node (x 3.64) to net PN is gone.
 [[case]]
 name = "no_contact"
 made = "edit"
-edits = [{ op = "remove", layer = [66, 44], box = [2.60, 0.415, 2.76, 0.575] }]
+edits = [{ op = "remove", layer = [66, 44], box = [3.56, 0.415, 3.72, 0.575] }]
 fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
 

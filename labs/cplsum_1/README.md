@@ -9,7 +9,9 @@ A true CPL sum: the complementary pass variables CIN and CINN (= !CIN, from an i
 in the cell) enter an nfet pass network selected by H and HN, so PN = H ? CIN : CINN =
 !(H xor CIN), and an output inverter drives S = !PN. An nfet passes a 1 only up to
 VDD - Vtn, so the two pass nfets are low-threshold `nfet_01v8_lvt` (strip kind `n.lvt`:
-the generator draws lvtn around them and steps the hvtp band back), and a
+the generator draws lvtn around them and steps the hvtp band back). So is the output
+inverter's nfet: at ss -40 C PN first reaches only about 0.8 V, where a standard nfet is
+barely on, and S would switch too late at large loads. A
 level-restoring pfet gated by S pulls PN to VPWR once S has fallen. HN is always driven as
 the complement of H; the other two states are never used. S comes from a static inverter,
 so it must reach full swing (the reference reaches the rails at both corners).
@@ -18,10 +20,10 @@ so it must reach full swing (the reference reaches the rails at both corners).
 
 Start from the skeleton in this folder:
 
-- `skeleton.sym`: the reference's seven devices placed (n w=0.52, lvt pass nfets w=0.50,
-  p w=0.64, output inverter n 0.65 / p 0.50, restorer pfet w=0.64, L=0.15). n: the CIN
-  inverter and the output inverter sharing VGND, then one pitch apart the lvt pass pair
-  CIN-H-PN-HN-CINN (kept 0.76 um from the cell sides for its lvtn); p: the two
+- `skeleton.sym`: the reference's seven devices placed (every nfet `nfet_01v8_lvt` w=0.50,
+  p w=0.64, output inverter pfet 0.50, restorer pfet w=0.64, L=0.15). n: the CIN
+  inverter and the output inverter sharing VGND, then one pitch apart the pass pair
+  CIN-H-PN-HN-CINN (all kept 0.76 um from the cell sides for their lvtn); p: the two
   inverters' pfets, and the restorer PN-S-VPWR beyond the pass pair's gates.
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
