@@ -2,8 +2,9 @@
 #
 # Reference geometry (built from cells/xnx8_1): diffusion contact column k at
 # x = 0.28 + 0.24 k, n contacts at y = 0.42, p contacts at y = 2.30, gate contacts at
-# y = 1.36. n: X (0.28) VGND (0.76) | A (1.72) XN (2.20) B (2.68); p: X, VPWR, XN (1.24),
-# VPWR (2.20); the feedback pfet's gate (net X) is the gate contact at x 1.00.
+# y = 1.36. n: VGND (0.28) X (0.76) VGND (1.72) | A (2.68) XN (3.16) B (3.64); p: X (0.28),
+# VPWR (0.76), XN (1.72), VPWR (2.20); the feedback pfet's gate (net X) is the gate
+# contact at x 1.96.
 
 [[case]]
 name = "reference"
@@ -11,30 +12,30 @@ submission = "../../../cells/xnx8_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
 # The planted M2 fault: the feedback node cut. The poly licon of the feedback pfet's gate
-# (x 1.00, net X) is gone, so that gate floats instead of following X.
+# (x 1.96, net X) is gone, so that gate floats instead of following X.
 [[case]]
 name = "feedback_gate_cut"
 made = "edit"
-edits = [{ op = "remove", layer = [66, 44], box = [0.92, 1.28, 1.08, 1.44] }]
+edits = [{ op = "remove", layer = [66, 44], box = [1.88, 1.28, 2.04, 1.44] }]
 fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.40 x 0.21 um met1 island 0.10 um above the met1 wire at y 0.95-1.09 (x 1.41-2.51):
+# A 0.45 x 0.20 um met1 island 0.10 um below the met1 wire at y 2.14-2.28 (x 1.65-3.95):
 # met1 spacing (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [1.78, 1.19, 2.18, 1.40] }]
+edits = [{ op = "add", layer = [68, 20], box = [2.50, 1.84, 2.95, 2.04] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
 
-# The licon joining the pass pair's shared node (n, x 2.20) to net XN is gone.
+# The licon joining the pass pair's shared node (n, x 3.16) to net XN is gone.
 [[case]]
 name = "no_contact"
 made = "edit"
-edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
+edits = [{ op = "remove", layer = [66, 44], box = [3.08, 0.34, 3.24, 0.50] }]
 fails = ["lvs"]
 passes = ["build", "template", "extract"]
 

@@ -8,20 +8,22 @@ wide, VGND and VPWR met1 rails 0.48 um wide):
 
 No input inverters: XN's 0s come from two pass nfets (the one gated by B passes A,
 the one gated by A passes B), its 1 when A = B = 0 from a pfet stack A.B. When A = B = 1
-the pass nfets only lift XN to VDD - Vtn; an inverter drives X = !XN, and a feedback pfet
-gated by X pulls XN the rest of the way up. Seven devices: the classic eight-transistor
-module (pass pfets and an nfet stack for X) leaves X near |Vtp| when A = B = 0; the
-inverter and the feedback pfet take their place. Both outputs reach full swing (the
+the pass nfets only lift XN to VDD - Vtn; an inverter drives X = !XN, an nfet stack A.B
+pulls X low at once (XN at VDD - Vtn sits near the inverter's switching point, which at
+ss -40 C made X far too slow), and a feedback pfet gated by X pulls XN the rest of the way
+up. Nine devices: the classic eight-transistor module (pass pfets and an nfet stack for X)
+leaves X near |Vtp| when A = B = 0. Both outputs reach full swing (the
 reference reaches the rails at both corners).
 
 ## What to do
 
 Start from the skeleton in this folder:
 
-- `skeleton.sym`: the reference's seven devices placed (n w=0.52, p w=0.64; the X
-  inverter n 0.65 / p 0.50, the feedback pfet 0.52, the stack pfets 0.75; L=0.15). n: the X inverter, then one pitch apart the pass pair A-B-XN-A-B; p:
-  the X inverter, the feedback pfet VPWR-X-XN and the stack XN-A-B-VPWR over the pass
-  pair's gate columns (stack middle uncontacted).
+- `skeleton.sym`: the reference's nine devices placed (n w=0.52, p w=0.64; the X
+  inverter n 0.65 / p 0.50, the feedback pfet 0.52, the stack pfets 0.75; L=0.15). n: the
+  X inverter and the nfet stack VGND-XN-X-A-B-VGND, then one pitch apart the pass pair
+  A-B-XN-A-B; p: the X inverter and the pfet stack X-XN-VPWR-A-B-XN, then the feedback
+  pfet XN-X-VPWR (stack middles uncontacted).
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
