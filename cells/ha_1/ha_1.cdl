@@ -8,6 +8,9 @@ XMPB XN B M VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMPA M A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * feedback pfet: restores XN = 1 when A = B = 1 (SUM = 0)
 XMPF XN SUM VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
+* nfet stack: pulls SUM low when A = B = 1, while XN is still at VDD - Vtn
+XMNSA SUM A N VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMNSB N B VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 * SUM = !XN
 XMNS SUM XN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMPS SUM XN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.50 l=0.15

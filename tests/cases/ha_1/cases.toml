@@ -2,8 +2,9 @@
 #
 # Reference geometry (built from cells/ha_1): diffusion contact column k at
 # x = 0.28 + 0.24 k, n contacts at y = 0.42, p contacts at y = 2.30, gate contacts at
-# y = 1.36. n: SUM (0.28) VGND (0.76) | B (1.72) XN (2.20) A (2.68) COUT (3.16) VGND
-# (3.64); the gate column at x 3.40 (net SUM) drives the TG pfet and the COUT pull-down.
+# y = 1.36. n: VGND (0.28) SUM (0.76) VGND (1.72) | B (2.68) XN (3.16) A (3.64) COUT
+# (4.12) VGND (4.60); the gate column at x 4.36 (net SUM) drives the TG pfet and the COUT
+# pull-down.
 
 [[case]]
 name = "reference"
@@ -11,16 +12,16 @@ submission = "../../../cells/ha_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
 # The planted M2 fault: the carry stage's select cut. The poly licon of the gate column at
-# x 3.40 (net SUM) is gone, so the TG pfet and the COUT pull-down float.
+# x 4.36 (net SUM) is gone, so the TG pfet and the COUT pull-down float.
 [[case]]
 name = "carry_gate_cut"
 made = "edit"
-edits = [{ op = "remove", layer = [66, 44], box = [3.32, 1.28, 3.48, 1.44] }]
+edits = [{ op = "remove", layer = [66, 44], box = [4.28, 1.28, 4.44, 1.44] }]
 fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.50 x 0.17 um met1 island 0.10 um above the met1 wire at y 1.63-1.77: met1 spacing
+# A 0.50 x 0.17 um met1 island 0.10 um above the met1 wire at y 1.63-1.77 (x 1.89-4.43): met1 spacing
 # (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
@@ -30,11 +31,11 @@ fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
 
-# The licon joining the pass pair's shared node (n, x 2.20) to net XN is gone.
+# The licon joining the pass pair's shared node (n, x 3.16) to net XN is gone.
 [[case]]
 name = "no_contact"
 made = "edit"
-edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
+edits = [{ op = "remove", layer = [66, 44], box = [3.08, 0.34, 3.24, 0.50] }]
 fails = ["lvs"]
 passes = ["build", "template", "extract"]
 

@@ -8,9 +8,11 @@ wide, VGND and VPWR met1 rails 0.48 um wide):
 
 The XOR-XNOR module of lab xnx8_1 makes XN = !(A xor B): two pass nfets for its 0s, a
 pfet stack A.B for its 1 at A = B = 0, a feedback pfet gated by SUM restoring its 1 at
-A = B = 1; an inverter drives SUM = !XN. The carry needs only three more devices: while
+A = B = 1; an inverter drives SUM = !XN, and an nfet stack A.B pulls SUM low at A = B = 1,
+where XN first reaches only VDD - Vtn (near the inverter's switching point: at ss -40 C
+SUM and COUT were far too slow without it). The carry needs three more devices: while
 A = B, COUT = A, so a transmission gate (nfet gated by XN, pfet by SUM) passes A onto
-COUT; while A != B an nfet gated by SUM pulls COUT to VGND. Ten devices. SUM is static;
+COUT; while A != B an nfet gated by SUM pulls COUT to VGND. Twelve devices. SUM is static;
 COUT swings rail to rail but is driven through the transmission gate by A's driver (the
 reference reaches the rails at both corners).
 
@@ -18,11 +20,12 @@ reference reaches the rails at both corners).
 
 Start from the skeleton in this folder:
 
-- `skeleton.sym`: the reference's ten devices placed (n w=0.52, p w=0.64; the SUM
-  inverter n 0.65 / p 0.50, the feedback pfet 0.52; L=0.15). n: the SUM inverter, then one pitch apart the pass pair B-A-XN-B-A,
-  which shares A with the TG nfet A-XN-COUT and the pull-down COUT-SUM-VGND; p: the SUM
-  inverter, the feedback pfet, the stack XN-B-A-VPWR (middle uncontacted) over the pass
-  pair's gates, and the TG pfet A-SUM-COUT.
+- `skeleton.sym`: the reference's twelve devices placed (n w=0.52, p w=0.64; the SUM
+  inverter n 0.65 / p 0.50, the feedback pfet 0.52; L=0.15). n: the SUM inverter and the
+  nfet stack VGND-XN-SUM-A-B-VGND, then one pitch apart the pass pair B-A-XN-B-A, which
+  shares A with the TG nfet A-XN-COUT and the pull-down COUT-SUM-VGND; p: the SUM
+  inverter, the stack VPWR-A-B-XN and the feedback pfet XN-SUM-VPWR (stack middles
+  uncontacted), and the TG pfet A-SUM-COUT.
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
