@@ -8,40 +8,43 @@ LEF; delays are the worst `cell_rise` / `cell_fall` at the datasheet point (inpu
 ss 125 C 1.60 V on the extracted netlist with parasitic C. Every delivered cell signs off
 (Magic `drc(full)` and the kit deck between taps and in the abutment array, LVS unique
 match, no XOR-equal kit cell) and passes its lab's grader cases, whose simulation runs
-every input vector on the R+C extraction at tt 27 C and ss 125 C.
+every input vector on the R+C extraction at tt 27 C and ss 125 C. All three characterize
+without failure at all nine corners (`make temps`); `tests/views_cold.rs` keeps them
+checked at ss -40 C.
 
 | cell | devices | sites | goal | worst delay tt / ss (ns) | swing |
 |---|---|---|---|---|---|
-| xnx8_1 | 7 | 7 | <= 7 | 0.35 / 0.92 (B->XN rise / B->X fall) | full at both corners |
-| ha_1 | 10 | 9 | <= 10 | 0.42 / 1.15 (B->SUM fall) | full at both corners |
-| cplsum_1 | 7 (2 lvt) | 9 | - (7 as the TG version) | 0.40 / 0.82 (CIN->S rise / fall) | full at both corners |
+| xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.36 / 0.51 (A->XN rise / B->X rise; were 0.35 / 0.92) | full at both corners |
+| ha_1 | 12 | 11 | <= 10 (missed, see below) | 0.39 / 0.58 (B->SUM rise; were 0.42 / 1.15) | full at both corners |
+| cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
 | fa16_1 | 15 (drawn) | 14 (drawn) | <= 16 | - | not delivered: does not route |
 | fa28_1 | 28 | 17 (drawn) | <= 16 | - | not delivered: does not route |
 | fa28_2 | 28 | 18 (planned) | <= 18 | - | not delivered |
 
 **xnx8_1** makes XN from A and B alone: two pass nfets (B passes A, A passes B) for its 0s,
 a pfet stack A.B for its 1 at A = B = 0, and a feedback pfet gated by X that lifts XN from
-VDD - Vtn to VDD at A = B = 1; an inverter drives X = !XN. That is seven devices, one
-fewer than the eight-transistor module (pass pfets plus an nfet stack for X). The
-classic module leaves X at about |Vtp| when A = B = 0. The inverter and the feedback pfet
-make both outputs full swing, so no reduced swing had to be stated. The X inverter is
-skewed (n 0.65, p 0.50) so that XN's reduced high level switches it early.
+VDD - Vtn to VDD at A = B = 1; an inverter drives X = !XN, and an nfet stack A.B pulls X
+low at A = B = 1 (see "Slow cold corner" below for why). That is nine devices; the classic
+eight-transistor module (pass pfets plus an nfet stack for X) leaves X at about |Vtp|
+when A = B = 0. Both outputs are full swing, so no reduced swing had to be stated.
 
-**ha_1** is the xnx8_1 module plus three devices for the carry. While A = B, COUT = A, so a
+**ha_1** is the xnx8_1 module (with its SUM pull-down stack) plus three devices for the carry. While A = B, COUT = A, so a
 transmission gate (nfet gated by XN, pfet by SUM) passes A. While A != B, an nfet gated by
 SUM pulls COUT low. SUM is static. COUT swings rail to rail but is driven by A's driver
 through the gate.
 
 **cplsum_1** is now a true CPL sum. An inverter makes the complementary pass variable
 CINN, and two nfet_01v8_lvt pass devices selected by H and HN drive PN = !S. An output
-inverter drives S, and a pfet gated by S restores PN's high level. Compared with the TG
-version it uses 7 devices instead of 8 and is 2 sites wider. It is slower at ss 125 C
-(worst 0.82 ns against 0.40 ns): PN rises only through an nfet. The width comes from the
-lvtn rules, which the generator keeps inside the cell (below).
+inverter with an lvt nfet drives S, and a pfet gated by S restores PN's high level. The
+CIN inverter's nfet is lvt as well, only so that all four nfets form one lvt strip (two
+n strips need three free columns between them). Compared with the TG version it uses 7
+devices instead of 8 and is 4 sites wider. It is slower: PN rises only through an nfet.
+The width comes from the lvtn rules, which the generator keeps inside the cell (below):
+every lvt gate sits at least 0.76 um from each side.
 
-The allcells block with the two new cells placed before tgmaj_1 (`cells.txt`) passes
-`blocks/allcells/run.sh real` and `damaged`. That run used a tt library with the three
-cells' characterization merged in; the committed `lib/` does not have them yet. Two
+The allcells block with the two new cells placed before tgmaj_1 (`cells.txt`) passed
+`blocks/allcells/run.sh real` and `damaged` with the cells as first drawn (xnx8_1 7 sites,
+ha_1 9, cplsum_1 9); it has not been rerun with the wider cells of the ss -40 C fix. Two
 things showed up on the way:
 - With ha_1 last in the chain, its COUT feeds the output buffer. The detailed router then
   reports an antenna violation and cannot insert a diode on the flow's dont_touch net
@@ -59,6 +62,48 @@ things showed up on the way:
   unchanged (the hole keeps an hvtp width inside each side), so the rule should accept
   pieces that equal the band within the keep-back of each edge. Without the hole, lvtn.9
   limits lvt nfets to 0.32 um, below the library's 0.36 um.
+
+## Slow cold corner (ss -40 C 1.60 V): what failed and the fix
+
+As first drawn, all three cells failed characterization at ss_n40C_1v60 (and xnx8_1, ha_1
+at ss_027C_1v60): an output did not switch inside the characterizer's window of
+3 ns + 60 kOhm x load after the input edge. The common cause is a pass-nfet high: an nfet
+passes a 1 only to VDD - Vtn, with body effect, which at ss -40 C 1.60 V is about 0.78 V
+through a standard nfet and still only about 0.81-0.87 V through an lvt one, close to
+the switching point of the following inverter (whose nfet is barely on there). Level
+restoration waited on the loaded output itself (the feedback pfet is gated by X, SUM or
+S), so the larger the load, the longer the node sat at VDD - Vtn. Measured on the
+extracted netlists (ngspice, ss -40 C, fastest input edge, 50 % to 50 %):
+
+| cell, arc | 0.5 fF | 9.5 fF | 68 fF | 181 fF |
+|---|---|---|---|---|
+| window (3 ns + 60 kOhm x load) | 3.03 | 3.57 | 7.07 | 13.9 |
+| xnx8_1 A->X fall (B = 1), as drawn | 1.86 | 4.20 | - | no switch in 20 ns |
+| xnx8_1 with the A.B nfet stack on X | 0.05 | 0.13 | - | 1.70 |
+| cplsum_1 CIN->S fall (H = 0), as drawn | 1.07 | 2.29 | 7.25 | 14.4 |
+| cplsum_1 with an lvt output-inverter nfet (0.50 um) | 0.68 | 1.41 | 4.49 | 9.13 |
+
+In xnx8_1 XN stayed at 0.77-0.79 V one nanosecond after A rose, at every load. ha_1 failed
+the same way on SUM, and COUT with it (its TG pfet is gated by SUM).
+
+Fixes, with their cost:
+- xnx8_1 and ha_1: an nfet stack A.B from X (SUM) to VGND pulls the output low at once
+  when A = B = 1, from full-swing gates; the feedback pfet then restores XN. Two devices
+  and two sites each (xnx8_1 9 devices, 9 sites, goal 7; ha_1 12 devices, 11 sites, goal
+  10). The alternatives tried: lvt pass nfets alone left xnx8_1 at 12.2 ns against
+  13.9 ns at 181 fF (too little margin), and a two-finger standard inverter nfet
+  (1.30 um) 14.5 ns; lvt pass nfets plus a two-finger inverter nfet were fast enough
+  (6.7 ns, simulated with the device models swapped, not drawn). lvt gates must sit
+  0.76 um from both cell sides: the lvt pass pair alone already needed two more columns
+  (8 sites) and did not route in a few hundred net orders and cost settings. For ha_1 a
+  10-site placement with the stack (n in one diffusion run, the TG pfet on its own
+  column at the left) did not route in about 1700 net orders and cost settings.
+- cplsum_1: the output inverter's nfet is lvt (0.50 um); two sites, no extra device.
+
+All three now characterize at all nine corners without failure. `tests/views_cold.rs`
+characterizes the three cells at ss_n40C_1v60 with 3x3 tables (fastest slew; 0.5, 9.5
+and 181 fF) on every `make test`; on the cells as first drawn it failed for all three
+(xnx8_1 A->X at 9.5 fF, ha_1 A->COUT at 0.5 fF, cplsum_1 CIN->S at 181 fF).
 
 ## Generator capabilities added for M2
 
@@ -82,6 +127,10 @@ things showed up on the way:
   near it and are unchanged byte for byte.
 
 ## Misses and their cause
+
+- **xnx8_1 at 9 sites (goal 7), ha_1 at 11 (goal 10).** Both gained an nfet stack A.B on
+  their XOR output so that they switch in time at ss -40 C (see "Slow cold corner"); each
+  stack adds two devices and two gate columns.
 
 - **fa16_1, fa28_1, fa28_2: not routed.** Their symbolic sources place within the goals
   (fa16_1 in 14 sites, 15 devices; fa28_1 in 17 sites, see below). The maze router

@@ -8,28 +8,28 @@ CPL sum of the hybrid adder, S = H xor CIN.
 `S = (!CIN&H)|(CIN&!H)`.
 `HN` is always driven as `!H` (stated in the model): other vectors are never applied, and characterization drives it as the ideal complement of `H`, so it has no arcs of its own (it switches with `H`).
 
-**Size**: 4.140 x 2.720 um, area 11.2608 um^2 (unithd site 0.46 x 2.72 um: 9 sites).
+**Size**: 5.060 x 2.720 um, area 13.7632 um^2 (unithd site 0.46 x 2.72 um: 11 sites).
 
 ![layout of gatelabs__cplsum_1](cplsum_1.png)
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| CIN | input | 0.00831 | 0.00828 |
-| H | input | 0.00101 | 0.00098 |
+| CIN | input | 0.00782 | 0.00776 |
+| H | input | 0.00102 | 0.00099 |
 | HN | input | 0.00058 | 0.00058 |
 | S | output | - | - |
 
-Leakage (average over input states): 0.0190 nW at tt_027C_1v80, 0.1029 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0211 nW at tt_027C_1v80, 0.1274 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 Kit: `sky130_fd_sc_hd__xor2_1` (S = H xor CIN) from its Liberty at tt_025C_1v80 and ss_100C_1v60, same point.
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| CIN->S | tt_027C_1v80 | 0.398 / 0.358 | 0.272 / 0.216 | 0.0588 / 0.0073 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
-| CIN->S | ss_125C_1v60 | 0.692 / 0.821 | 0.409 / 0.523 | 0.0500 / 0.0065 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
-| H->S | tt_027C_1v80 | 0.379 / 0.317 | 0.272 / 0.216 | 0.0565 / -0.0022 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
-| H->S | ss_125C_1v60 | 0.653 / 0.760 | 0.409 / 0.522 | 0.0514 / -0.0018 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
+| CIN->S | tt_027C_1v80 | 0.378 / 0.322 | 0.272 / 0.188 | 0.0560 / 0.0072 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
+| CIN->S | ss_125C_1v60 | 0.667 / 0.749 | 0.409 / 0.482 | 0.0501 / 0.0063 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
+| H->S | tt_027C_1v80 | 0.368 / 0.278 | 0.272 / 0.188 | 0.0554 / -0.0013 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
+| H->S | ss_125C_1v60 | 0.634 / 0.680 | 0.409 / 0.481 | 0.0502 / -0.0011 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -37,14 +37,14 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| CIN->S | `!H` | positive_unate | tt_027C_1v80 | 0.398 / 0.358 | 0.272 / 0.216 |
-| CIN->S | `!H` | positive_unate | ss_125C_1v60 | 0.692 / 0.821 | 0.409 / 0.522 |
-| CIN->S | `H` | negative_unate | tt_027C_1v80 | 0.307 / 0.240 | 0.258 / 0.216 |
-| CIN->S | `H` | negative_unate | ss_125C_1v60 | 0.454 / 0.687 | 0.377 / 0.523 |
-| H->S | `!CIN` | positive_unate | tt_027C_1v80 | 0.296 / 0.317 | 0.257 / 0.216 |
-| H->S | `!CIN` | positive_unate | ss_125C_1v60 | 0.448 / 0.760 | 0.377 / 0.522 |
-| H->S | `CIN` | negative_unate | tt_027C_1v80 | 0.379 / 0.313 | 0.272 / 0.216 |
-| H->S | `CIN` | negative_unate | ss_125C_1v60 | 0.653 / 0.754 | 0.409 / 0.522 |
+| CIN->S | `!H` | positive_unate | tt_027C_1v80 | 0.378 / 0.322 | 0.272 / 0.188 |
+| CIN->S | `!H` | positive_unate | ss_125C_1v60 | 0.667 / 0.749 | 0.409 / 0.480 |
+| CIN->S | `H` | negative_unate | tt_027C_1v80 | 0.302 / 0.190 | 0.258 / 0.187 |
+| CIN->S | `H` | negative_unate | ss_125C_1v60 | 0.446 / 0.583 | 0.377 / 0.482 |
+| H->S | `!CIN` | positive_unate | tt_027C_1v80 | 0.296 / 0.278 | 0.258 / 0.188 |
+| H->S | `!CIN` | positive_unate | ss_125C_1v60 | 0.449 / 0.680 | 0.377 / 0.481 |
+| H->S | `CIN` | negative_unate | tt_027C_1v80 | 0.368 / 0.274 | 0.272 / 0.188 |
+| H->S | `CIN` | negative_unate | ss_125C_1v60 | 0.634 / 0.673 | 0.409 / 0.481 |
 
 **CIN->S is non_unate** in this cell. Simulation of each side state gives positive_unate when `!H`, negative_unate when `H`: by the function `S = (!CIN&H)|(CIN&!H)`, with `!H` a rising CIN takes S from 0 to 1, and with `H` a rising CIN takes S from 1 to 0. Which way S moves on an edge of CIN depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists B->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
 

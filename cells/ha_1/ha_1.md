@@ -8,30 +8,30 @@ Half adder, SUM = A xor B, COUT = A.B.
 `COUT = A&B`.
 `SUM = (!A&B)|(A&!B)`.
 
-**Size**: 4.140 x 2.720 um, area 11.2608 um^2 (unithd site 0.46 x 2.72 um: 9 sites).
+**Size**: 5.060 x 2.720 um, area 13.7632 um^2 (unithd site 0.46 x 2.72 um: 11 sites).
 
 ![layout of gatelabs__ha_1](ha_1.png)
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01183 | 0.01219 |
-| B | input | 0.00859 | 0.00868 |
+| A | input | 0.01221 | 0.01233 |
+| B | input | 0.00980 | 0.00982 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
-Leakage (average over input states): 0.0208 nW at tt_027C_1v80, 0.0748 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0237 nW at tt_027C_1v80, 0.0803 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.410 / 0.257 | 0.183 / 0.284 | -0.0141 / 0.0225 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.978 / 0.389 | 0.263 / 0.419 | -0.0106 / 0.0190 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.412 / 0.316 | 0.183 / 0.079 | -0.0116 / 0.0218 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.984 / 0.479 | 0.263 / 0.124 | -0.0086 / 0.0183 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.361 / 0.412 | 0.311 / 0.356 | 0.0602 / 0.0097 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.535 / 1.140 | 0.451 / 0.868 | 0.0491 / 0.0080 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.372 / 0.415 | 0.311 / 0.356 | 0.0601 / 0.0071 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.545 / 1.148 | 0.451 / 0.868 | 0.0487 / 0.0057 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.226 / 0.261 | 0.175 / 0.288 | -0.0138 / 0.0237 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.354 / 0.395 | 0.250 / 0.425 | -0.0104 / 0.0198 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.227 / 0.342 | 0.176 / 0.081 | -0.0109 / 0.0262 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.361 / 0.518 | 0.250 / 0.126 | -0.0081 / 0.0218 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.373 / 0.327 | 0.331 / 0.115 | 0.0613 / 0.0103 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.553 / 0.478 | 0.480 / 0.217 | 0.0499 / 0.0085 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.394 / 0.306 | 0.331 / 0.115 | 0.0644 / 0.0067 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.579 / 0.442 | 0.480 / 0.218 | 0.0522 / 0.0055 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -39,18 +39,18 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.410 / 0.257 | 0.183 / 0.284 |
-| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.978 / 0.389 | 0.263 / 0.419 |
-| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.412 / 0.316 | 0.183 / 0.079 |
-| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.984 / 0.479 | 0.263 / 0.124 |
-| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.360 / 0.327 | 0.311 / 0.101 |
-| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.535 / 0.479 | 0.451 / 0.153 |
-| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.361 / 0.412 | 0.297 / 0.356 |
-| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.532 / 1.140 | 0.431 / 0.868 |
-| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.354 / 0.310 | 0.294 / 0.101 |
-| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.525 / 0.450 | 0.427 / 0.153 |
-| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.372 / 0.415 | 0.311 / 0.356 |
-| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.545 / 1.148 | 0.451 / 0.868 |
+| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.226 / 0.261 | 0.175 / 0.288 |
+| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.354 / 0.395 | 0.250 / 0.425 |
+| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.227 / 0.342 | 0.176 / 0.081 |
+| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.361 / 0.518 | 0.250 / 0.126 |
+| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.373 / 0.327 | 0.331 / 0.100 |
+| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.553 / 0.478 | 0.480 / 0.152 |
+| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.362 / 0.135 | 0.304 / 0.115 |
+| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.533 / 0.226 | 0.440 / 0.217 |
+| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.353 / 0.306 | 0.300 / 0.100 |
+| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.523 / 0.442 | 0.436 / 0.152 |
+| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.394 / 0.137 | 0.331 / 0.115 |
+| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.579 / 0.235 | 0.480 / 0.218 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `SUM = (!A&B)|(A&!B)`, with `!B` a rising A takes SUM from 0 to 1, and with `B` a rising A takes SUM from 1 to 0. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

@@ -8,30 +8,30 @@ XOR-XNOR module, X = A xor B, XN = !(A xor B).
 `X = (!A&B)|(A&!B)`.
 `XN = (!A&!B)|(A&B)`.
 
-**Size**: 3.220 x 2.720 um, area 8.7584 um^2 (unithd site 0.46 x 2.72 um: 7 sites).
+**Size**: 4.140 x 2.720 um, area 11.2608 um^2 (unithd site 0.46 x 2.72 um: 9 sites).
 
 ![layout of gatelabs__xnx8_1](xnx8_1.png)
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00744 | 0.00749 |
-| B | input | 0.00746 | 0.00746 |
+| A | input | 0.00895 | 0.00889 |
+| B | input | 0.00879 | 0.00880 |
 | X | output | - | - |
 | XN | output | - | - |
 
-Leakage (average over input states): 0.0148 nW at tt_027C_1v80, 0.0516 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0177 nW at tt_027C_1v80, 0.0571 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.320 / 0.338 | 0.255 / 0.291 | 0.0475 / 0.0021 | - | - | - |
-| A->X | ss_125C_1v60 | 0.466 / 0.920 | 0.371 / 0.703 | 0.0384 / 0.0018 | - | - | - |
-| B->X | tt_027C_1v80 | 0.318 / 0.342 | 0.254 / 0.292 | 0.0474 / 0.0033 | - | - | - |
-| B->X | ss_125C_1v60 | 0.470 / 0.924 | 0.371 / 0.704 | 0.0380 / 0.0028 | - | - | - |
-| A->XN | tt_027C_1v80 | 0.338 / 0.129 | 0.480 / 0.114 | 0.0313 / 0.0133 | - | - | - |
-| A->XN | ss_125C_1v60 | 0.647 / 0.179 | 1.038 / 0.190 | 0.0249 / 0.0123 | - | - | - |
-| B->XN | tt_027C_1v80 | 0.351 / 0.129 | 0.481 / 0.115 | 0.0323 / 0.0133 | - | - | - |
-| B->XN | ss_125C_1v60 | 0.648 / 0.186 | 1.037 / 0.191 | 0.0257 / 0.0120 | - | - | - |
+| A->X | tt_027C_1v80 | 0.337 / 0.270 | 0.277 / 0.099 | 0.0499 / 0.0051 | - | - | - |
+| A->X | ss_125C_1v60 | 0.500 / 0.388 | 0.403 / 0.185 | 0.0401 / 0.0043 | - | - | - |
+| B->X | tt_027C_1v80 | 0.349 / 0.250 | 0.277 / 0.099 | 0.0529 / 0.0025 | - | - | - |
+| B->X | ss_125C_1v60 | 0.511 / 0.355 | 0.403 / 0.186 | 0.0428 / 0.0022 | - | - | - |
+| A->XN | tt_027C_1v80 | 0.359 / 0.131 | 0.321 / 0.116 | 0.0345 / 0.0153 | - | - | - |
+| A->XN | ss_125C_1v60 | 0.490 / 0.189 | 0.473 / 0.193 | 0.0275 / 0.0140 | - | - | - |
+| B->XN | tt_027C_1v80 | 0.338 / 0.130 | 0.321 / 0.115 | 0.0318 / 0.0190 | - | - | - |
+| B->XN | ss_125C_1v60 | 0.456 / 0.181 | 0.473 / 0.193 | 0.0253 / 0.0170 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -39,22 +39,22 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `!B` | positive_unate | tt_027C_1v80 | 0.310 / 0.246 | 0.254 / 0.079 |
-| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.457 / 0.350 | 0.370 / 0.120 |
-| A->X | `B` | negative_unate | tt_027C_1v80 | 0.320 / 0.338 | 0.255 / 0.291 |
-| A->X | `B` | negative_unate | ss_125C_1v60 | 0.466 / 0.920 | 0.371 / 0.703 |
-| B->X | `!A` | positive_unate | tt_027C_1v80 | 0.318 / 0.261 | 0.254 / 0.078 |
-| B->X | `!A` | positive_unate | ss_125C_1v60 | 0.470 / 0.374 | 0.371 / 0.119 |
-| B->X | `A` | negative_unate | tt_027C_1v80 | 0.317 / 0.342 | 0.254 / 0.292 |
-| B->X | `A` | negative_unate | ss_125C_1v60 | 0.461 / 0.924 | 0.370 / 0.704 |
-| A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.338 / 0.124 | 0.315 / 0.111 |
-| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.455 / 0.176 | 0.464 / 0.182 |
-| A->XN | `B` | positive_unate | tt_027C_1v80 | 0.213 / 0.129 | 0.480 / 0.114 |
-| A->XN | `B` | positive_unate | ss_125C_1v60 | 0.647 / 0.179 | 1.038 / 0.190 |
-| B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.351 / 0.129 | 0.315 / 0.115 |
-| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.477 / 0.186 | 0.464 / 0.191 |
-| B->XN | `A` | positive_unate | tt_027C_1v80 | 0.215 / 0.128 | 0.481 / 0.109 |
-| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.648 / 0.177 | 1.037 / 0.182 |
+| A->X | `!B` | positive_unate | tt_027C_1v80 | 0.337 / 0.270 | 0.277 / 0.081 |
+| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.500 / 0.388 | 0.403 / 0.124 |
+| A->X | `B` | negative_unate | tt_027C_1v80 | 0.326 / 0.121 | 0.263 / 0.099 |
+| A->X | `B` | negative_unate | ss_125C_1v60 | 0.475 / 0.202 | 0.383 / 0.185 |
+| B->X | `!A` | positive_unate | tt_027C_1v80 | 0.317 / 0.250 | 0.263 / 0.081 |
+| B->X | `!A` | positive_unate | ss_125C_1v60 | 0.467 / 0.355 | 0.382 / 0.123 |
+| B->X | `A` | negative_unate | tt_027C_1v80 | 0.349 / 0.121 | 0.277 / 0.099 |
+| B->X | `A` | negative_unate | ss_125C_1v60 | 0.511 / 0.205 | 0.403 / 0.186 |
+| A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.359 / 0.131 | 0.321 / 0.116 |
+| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.490 / 0.189 | 0.473 / 0.193 |
+| A->XN | `B` | positive_unate | tt_027C_1v80 | 0.122 / 0.128 | 0.309 / 0.111 |
+| A->XN | `B` | positive_unate | ss_125C_1v60 | 0.202 / 0.176 | 0.435 / 0.183 |
+| B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.338 / 0.124 | 0.321 / 0.112 |
+| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.456 / 0.177 | 0.473 / 0.183 |
+| B->XN | `A` | positive_unate | tt_027C_1v80 | 0.122 / 0.130 | 0.308 / 0.115 |
+| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.204 / 0.181 | 0.436 / 0.193 |
 
 **A->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `X = (!A&B)|(A&!B)`, with `!B` a rising A takes X from 0 to 1, and with `B` a rising A takes X from 1 to 0. Which way X moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 
