@@ -496,8 +496,9 @@ fn opensta_times_a_netlist_of_our_cells() {
     assert!(warnings(&text).is_empty(), "sta warnings:\n{text}");
     for (pin, expect, _, flag) in &checks {
         if expect.contains(" input (") {
-            // report_net lists the load pin with our library's capacitance (5 digits).
-            let caps: Vec<f64> = expect
+            // report_net lists the load pin with our library's capacitance (5 digits), which
+            // OpenSTA stores as f32: round that, not the f64 (0.015275 shows as 0.01527).
+            let caps: Vec<f32> = expect
                 .split(' ')
                 .rev()
                 .take(2)

@@ -12,8 +12,8 @@ XMPF XN SUM VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
 XMNSA SUM A N VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMNSB N B VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 * SUM = !XN
-XMNS SUM XN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPS SUM XN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.50 l=0.15
+XMNS SUM XN VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMPS SUM XN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * COUT = XN ? A : 0: transmission gate passing A, pull-down while SUM = 1
 XMNT COUT XN A VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMPT COUT SUM A VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15

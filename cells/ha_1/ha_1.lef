@@ -72,22 +72,25 @@ MACRO gatelabs__ha_1
                 RECT 4.275 1.195 4.445 1.525 ;
                 RECT 0.675 0.255 0.845 0.595 ;
                 RECT 0.195 2.125 0.365 2.465 ;
-                RECT 1.875 1.275 2.045 1.785 ;
+                RECT 2.115 1.275 2.285 1.785 ;
+                RECT 1.875 1.275 2.285 1.445 ;
+                RECT 3.315 1.785 4.445 1.955 ;
+                RECT 4.275 1.275 4.445 1.955 ;
                 RECT 0.675 0.425 0.845 0.595 ;
                 RECT 0.195 2.125 0.365 2.295 ;
-                RECT 1.875 1.615 2.045 1.785 ;
-                RECT 4.275 1.275 4.445 1.445 ;
+                RECT 2.115 1.615 2.285 1.785 ;
+                RECT 3.315 1.785 3.485 1.955 ;
+                RECT 2.045 1.275 2.115 1.525 ;
             LAYER met1 ;
                 RECT 0.690 0.440 0.830 2.280 ;
                 RECT 0.210 2.140 0.830 2.280 ;
-                RECT 0.690 1.630 2.030 1.770 ;
-                RECT 1.890 1.630 4.430 1.770 ;
-                RECT 4.290 1.290 4.430 1.770 ;
+                RECT 0.690 1.630 2.270 1.770 ;
+                RECT 2.130 1.630 2.270 1.940 ;
+                RECT 2.130 1.800 3.470 1.940 ;
                 RECT 0.615 0.395 0.905 0.625 ;
                 RECT 0.135 2.095 0.425 2.325 ;
-                RECT 1.815 1.585 2.105 1.815 ;
-                RECT 4.245 1.215 4.475 1.505 ;
-                RECT 4.245 1.505 4.430 1.630 ;
+                RECT 2.055 1.585 2.345 1.815 ;
+                RECT 3.255 1.755 3.545 1.985 ;
         END
     END SUM
     PIN VGND
@@ -126,7 +129,7 @@ MACRO gatelabs__ha_1
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 0.195 0.255 0.365 0.925 ;
+            RECT 0.195 0.255 0.365 0.585 ;
             RECT 1.635 0.255 1.805 0.585 ;
             RECT 3.075 0.255 3.245 0.585 ;
             RECT 4.515 0.255 4.685 0.585 ;
@@ -137,49 +140,43 @@ MACRO gatelabs__ha_1
             RECT 3.795 1.195 3.965 1.525 ;
             RECT 0.000 -0.085 5.060 0.085 ;
             RECT 0.000 2.635 5.060 2.805 ;
+            RECT 3.075 0.255 3.245 0.595 ;
+            RECT 1.635 2.125 1.805 2.465 ;
+            RECT 1.635 1.785 1.805 2.295 ;
+            RECT 0.435 1.785 1.805 1.955 ;
+            RECT 0.435 1.275 0.605 1.955 ;
+            RECT 3.075 0.425 3.245 0.595 ;
+            RECT 3.795 1.275 3.965 1.445 ;
+            RECT 1.635 2.125 1.805 2.295 ;
             RECT 0.675 2.295 0.845 2.805 ;
             RECT 0.675 2.635 2.285 2.805 ;
             RECT 2.115 2.295 2.285 2.805 ;
-            RECT 0.195 -0.085 0.365 0.595 ;
+            RECT 0.195 -0.085 0.365 0.425 ;
             RECT 0.195 -0.085 1.805 0.085 ;
             RECT 1.635 -0.085 1.805 0.425 ;
             RECT 1.635 -0.085 4.685 0.085 ;
             RECT 4.515 -0.085 4.685 0.425 ;
-            RECT 3.075 0.255 3.245 0.595 ;
-            RECT 3.795 1.275 3.965 1.955 ;
-            RECT 3.315 1.785 3.965 1.955 ;
-            RECT 3.315 1.785 3.485 2.125 ;
-            RECT 1.635 2.125 1.805 2.465 ;
-            RECT 1.155 2.125 1.805 2.295 ;
-            RECT 1.155 1.785 1.325 2.295 ;
-            RECT 0.435 1.785 1.325 1.955 ;
-            RECT 0.435 1.275 0.605 1.955 ;
-            RECT 3.075 0.425 3.245 0.595 ;
-            RECT 3.795 1.275 3.965 1.445 ;
-            RECT 3.315 1.955 3.485 2.125 ;
-            RECT 1.635 2.125 1.805 2.295 ;
         LAYER met1 ;
             RECT 3.090 0.440 3.230 1.090 ;
             RECT 3.090 0.950 3.950 1.090 ;
             RECT 3.810 0.950 3.950 1.430 ;
-            RECT 3.330 1.970 3.470 2.280 ;
-            RECT 1.650 2.140 3.470 2.280 ;
+            RECT 3.810 1.290 3.950 2.280 ;
+            RECT 1.650 2.140 3.950 2.280 ;
             RECT 3.015 0.395 3.305 0.625 ;
-            RECT 3.735 1.245 4.025 1.475 ;
-            RECT 3.255 1.925 3.545 2.155 ;
+            RECT 3.765 1.215 3.995 1.505 ;
             RECT 1.575 2.095 1.865 2.325 ;
+            RECT 3.765 1.090 3.950 1.215 ;
         LAYER mcon ;
             RECT 2.595 0.425 2.765 0.595 ;
             RECT 3.315 1.275 3.485 1.445 ;
             RECT 1.395 1.275 1.565 1.445 ;
-            RECT 0.675 0.425 0.845 0.595 ;
-            RECT 0.195 2.125 0.365 2.295 ;
-            RECT 1.875 1.615 2.045 1.785 ;
-            RECT 4.275 1.275 4.445 1.445 ;
             RECT 3.075 0.425 3.245 0.595 ;
             RECT 3.795 1.275 3.965 1.445 ;
-            RECT 3.315 1.955 3.485 2.125 ;
             RECT 1.635 2.125 1.805 2.295 ;
+            RECT 0.675 0.425 0.845 0.595 ;
+            RECT 0.195 2.125 0.365 2.295 ;
+            RECT 2.115 1.615 2.285 1.785 ;
+            RECT 3.315 1.785 3.485 1.955 ;
     END
 END gatelabs__ha_1
 END LIBRARY

@@ -6,6 +6,11 @@
 # COUT behind the TG pfet gated by SUM, did not switch in time at ss -40 C).
 # COUT = XN ? A : 0: a transmission gate (nfet XN, pfet SUM) passes A while A = B, an
 # nfet gated by SUM pulls COUT low while A != B. Twelve devices.
+# The SUM inverter is not skewed (n 0.52, p 0.64): with the stack it need not switch on
+# XN's reduced high, and a higher switching point lets SUM rise, and the pull-down take
+# COUT, earlier while A falls slowly (COUT follows A through the TG pfet until then; with
+# n 0.65 / p 0.50 its fall transition at 1.5 ns input slew was 1.508 ns at ff 27 C,
+# above max_transition 1.5).
 # n: the SUM inverter and the A.B stack sharing SUM, VGND-[XN]-SUM-[A]-N-[B]-VGND; one
 #    pitch apart the pass pair B-[A]-XN-[B]-A, which shares A with the TG nfet
 #    A-[XN]-COUT and the pull-down COUT-[SUM]-VGND.
@@ -14,5 +19,5 @@
 cell gatelabs__ha_1
 template unithd
 pins A:in B:in SUM:out COUT:out
-strip n w=0.52 : VGND XN@0.65 SUM A ~N B VGND . . . B A XN B A XN COUT SUM VGND
-strip p w=0.64 : SUM XN@0.50 VPWR A@0.64 ~M B@0.64 XN SUM@0.52 VPWR . . . . . . . A SUM COUT
+strip n w=0.52 : VGND XN SUM A ~N B VGND . . . B A XN B A XN COUT SUM VGND
+strip p w=0.64 : SUM XN VPWR A@0.64 ~M B@0.64 XN SUM@0.52 VPWR . . . . . . . A SUM COUT

@@ -7,5 +7,5 @@
 cell gatelabs__ha_1
 template unithd
 pins A:in B:in SUM:out COUT:out
-strip n w=0.52 : VGND XN@0.65 SUM A ~N B VGND . . . B A XN B A XN COUT SUM VGND
-strip p w=0.64 : SUM XN@0.50 VPWR A@0.64 ~M B@0.64 XN SUM@0.52 VPWR . . . . . . . A SUM COUT
+strip n w=0.52 : VGND XN SUM A ~N B VGND . . . B A XN B A XN COUT SUM VGND
+strip p w=0.64 : SUM XN VPWR A@0.64 ~M B@0.64 XN SUM@0.52 VPWR . . . . . . . A SUM COUT

@@ -15,7 +15,7 @@ checked at ss -40 C.
 | cell | devices | sites | goal | worst delay tt / ss (ns) | swing |
 |---|---|---|---|---|---|
 | xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.36 / 0.51 (A->XN rise / B->X rise; were 0.35 / 0.92) | full at both corners |
-| ha_1 | 12 | 11 | <= 10 (missed, see below) | 0.39 / 0.58 (B->SUM rise; were 0.42 / 1.15) | full at both corners |
+| ha_1 | 12 | 11 | <= 10 (missed, see below) | 0.35 / 0.51 (A->SUM fall; were 0.42 / 1.15) | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
 | fa16_1 | 15 (drawn) | 14 (drawn) | <= 16 | - | not delivered: does not route |
 | fa28_1 | 28 | 17 (drawn) | <= 16 | - | not delivered: does not route |
@@ -99,6 +99,18 @@ Fixes, with their cost:
   10-site placement with the stack (n in one diffusion run, the TG pfet on its own
   column at the left) did not route in about 1700 net orders and cost settings.
 - cplsum_1: the output inverter's nfet is lvt (0.50 um); two sites, no extra device.
+- ha_1 also lost its SUM inverter skew (now n 0.52 / p 0.64, was 0.65 / 0.50): with the
+  stack the inverter need not switch on XN's reduced high. The higher switching point
+  lets SUM rise earlier while A falls, so the COUT pull-down takes over sooner.
+
+**Open defect, ha_1 COUT at the slowest input slew.** COUT follows A through the TG pfet
+until the pull-down takes over, so its fall transition tracks A's slew. At 1.5 ns input
+slew and the smallest load it exceeds max_transition 1.5 ns: in the regenerated
+libraries 1.60 (tt 27 C), 1.59-1.62 (tt 125 / -40 C), 1.79-1.90 (ss); the ff corners are
+now below (1.46-1.48; they were 1.49-1.52 as first drawn, and tt 27 C was 1.63).
+`tests/views_libs.rs` (`every_library_reads_back_in_liberty_db_with_the_kits_structure`)
+reports it; the libraries as first committed had the same excess (values above). A fix needs COUT restored
+by a driven stage (e.g. an inverter pair, or a static carry) instead of a pass output.
 
 All three now characterize at all nine corners without failure. `tests/views_cold.rs`
 characterizes the three cells at ss_n40C_1v60 with 3x3 tables (fastest slew; 0.5, 9.5

@@ -14,24 +14,24 @@ Half adder, SUM = A xor B, COUT = A.B.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01221 | 0.01233 |
-| B | input | 0.00980 | 0.00982 |
+| A | input | 0.01217 | 0.01222 |
+| B | input | 0.00945 | 0.00940 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
-Leakage (average over input states): 0.0237 nW at tt_027C_1v80, 0.0803 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0234 nW at tt_027C_1v80, 0.0767 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.226 / 0.261 | 0.175 / 0.288 | -0.0138 / 0.0237 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.354 / 0.395 | 0.250 / 0.425 | -0.0104 / 0.0198 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.227 / 0.342 | 0.176 / 0.081 | -0.0109 / 0.0262 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.361 / 0.518 | 0.250 / 0.126 | -0.0081 / 0.0218 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.373 / 0.327 | 0.331 / 0.115 | 0.0613 / 0.0103 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.553 / 0.478 | 0.480 / 0.217 | 0.0499 / 0.0085 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.394 / 0.306 | 0.331 / 0.115 | 0.0644 / 0.0067 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.579 / 0.442 | 0.480 / 0.218 | 0.0522 / 0.0055 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.229 / 0.236 | 0.175 / 0.259 | -0.0142 / 0.0226 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.360 / 0.347 | 0.250 / 0.371 | -0.0106 / 0.0185 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.229 / 0.305 | 0.176 / 0.075 | -0.0113 / 0.0248 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.366 / 0.451 | 0.250 / 0.117 | -0.0082 / 0.0202 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.312 / 0.345 | 0.259 / 0.120 | 0.0586 / 0.0100 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.446 / 0.510 | 0.364 / 0.227 | 0.0471 / 0.0083 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.332 / 0.325 | 0.260 / 0.120 | 0.0611 / 0.0063 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.471 / 0.476 | 0.364 / 0.227 | 0.0489 / 0.0052 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -39,18 +39,18 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.226 / 0.261 | 0.175 / 0.288 |
-| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.354 / 0.395 | 0.250 / 0.425 |
-| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.227 / 0.342 | 0.176 / 0.081 |
-| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.361 / 0.518 | 0.250 / 0.126 |
-| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.373 / 0.327 | 0.331 / 0.100 |
-| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.553 / 0.478 | 0.480 / 0.152 |
-| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.362 / 0.135 | 0.304 / 0.115 |
-| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.533 / 0.226 | 0.440 / 0.217 |
-| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.353 / 0.306 | 0.300 / 0.100 |
-| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.523 / 0.442 | 0.436 / 0.152 |
-| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.394 / 0.137 | 0.331 / 0.115 |
-| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.579 / 0.235 | 0.480 / 0.218 |
+| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.229 / 0.236 | 0.175 / 0.259 |
+| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.360 / 0.347 | 0.250 / 0.371 |
+| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.229 / 0.305 | 0.176 / 0.075 |
+| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.366 / 0.451 | 0.250 / 0.117 |
+| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.312 / 0.345 | 0.259 / 0.116 |
+| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.446 / 0.510 | 0.364 / 0.178 |
+| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.308 / 0.140 | 0.238 / 0.120 |
+| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.438 / 0.234 | 0.333 / 0.227 |
+| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.298 / 0.325 | 0.236 / 0.116 |
+| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.427 / 0.476 | 0.330 / 0.178 |
+| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.332 / 0.141 | 0.260 / 0.120 |
+| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.471 / 0.240 | 0.364 / 0.227 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `SUM = (!A&B)|(A&!B)`, with `!B` a rising A takes SUM from 0 to 1, and with `B` a rising A takes SUM from 1 to 0. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

@@ -21,7 +21,7 @@ reference reaches the rails at both corners).
 Start from the skeleton in this folder:
 
 - `skeleton.sym`: the reference's twelve devices placed (n w=0.52, p w=0.64; the SUM
-  inverter n 0.65 / p 0.50, the feedback pfet 0.52; L=0.15). n: the SUM inverter and the
+  inverter n 0.52 / p 0.64, the feedback pfet 0.52; L=0.15). n: the SUM inverter and the
   nfet stack VGND-XN-SUM-A-B-VGND, then one pitch apart the pass pair B-A-XN-B-A, which
   shares A with the TG nfet A-XN-COUT and the pull-down COUT-SUM-VGND; p: the SUM
   inverter, the stack VPWR-A-B-XN and the feedback pfet XN-SUM-VPWR (stack middles
