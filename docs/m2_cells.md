@@ -43,9 +43,10 @@ The width comes from the lvtn rules, which the generator keeps inside the cell (
 every lvt gate sits at least 0.76 um from each side.
 
 The allcells block with the two new cells placed before tgmaj_1 (`cells.txt`) passed
-`blocks/allcells/run.sh real` and `damaged` with the cells as first drawn (xnx8_1 7 sites,
-ha_1 9, cplsum_1 9); it has not been rerun with the wider cells of the ss -40 C fix. Two
-things showed up on the way:
+`blocks/allcells/run.sh real` and `damaged`, first with the cells as drawn before the
+ss -40 C fix and again with the committed ones (real: ORFS, router DRC, Magic, KLayout,
+netgen unique match and OpenSTA all pass; damaged: rejected by Magic, KLayout and LVS).
+Two things showed up on the way:
 - With ha_1 last in the chain, its COUT feeds the output buffer. The detailed router then
   reports an antenna violation and cannot insert a diode on the flow's dont_touch net
   (ODB-0373), because our LEF pins carry no ANTENNADIFFAREA. Adding ANTENNAGATEAREA and
