@@ -8,30 +8,30 @@ Half adder, SUM = A xor B, COUT = A.B.
 `COUT = A&B`.
 `SUM = (!A&B)|(A&!B)`.
 
-**Size**: 4.140 x 2.720 um, area 11.2608 um^2 (unithd site 0.46 x 2.72 um: 9 sites).
+**Size**: 5.060 x 2.720 um, area 13.7632 um^2 (unithd site 0.46 x 2.72 um: 11 sites).
 
 ![layout of gatelabs__ha_1](ha_1.png)
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01183 | 0.01219 |
-| B | input | 0.00859 | 0.00868 |
+| A | input | 0.01217 | 0.01222 |
+| B | input | 0.00945 | 0.00940 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
-Leakage (average over input states): 0.0208 nW at tt_027C_1v80, 0.0748 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0234 nW at tt_027C_1v80, 0.0767 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.410 / 0.257 | 0.183 / 0.284 | -0.0141 / 0.0225 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.978 / 0.389 | 0.263 / 0.419 | -0.0106 / 0.0190 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.412 / 0.316 | 0.183 / 0.079 | -0.0116 / 0.0218 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.984 / 0.479 | 0.263 / 0.124 | -0.0086 / 0.0183 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.361 / 0.412 | 0.311 / 0.356 | 0.0602 / 0.0097 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.535 / 1.140 | 0.451 / 0.868 | 0.0491 / 0.0080 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.372 / 0.415 | 0.311 / 0.356 | 0.0601 / 0.0071 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.545 / 1.148 | 0.451 / 0.868 | 0.0487 / 0.0057 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.229 / 0.236 | 0.175 / 0.259 | -0.0142 / 0.0226 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.360 / 0.347 | 0.250 / 0.371 | -0.0106 / 0.0185 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.229 / 0.305 | 0.176 / 0.075 | -0.0113 / 0.0248 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.366 / 0.451 | 0.250 / 0.117 | -0.0082 / 0.0202 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.312 / 0.345 | 0.259 / 0.120 | 0.0586 / 0.0100 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.446 / 0.510 | 0.364 / 0.227 | 0.0471 / 0.0083 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.332 / 0.325 | 0.260 / 0.120 | 0.0611 / 0.0063 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.471 / 0.476 | 0.364 / 0.227 | 0.0489 / 0.0052 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -39,18 +39,18 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.410 / 0.257 | 0.183 / 0.284 |
-| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.978 / 0.389 | 0.263 / 0.419 |
-| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.412 / 0.316 | 0.183 / 0.079 |
-| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.984 / 0.479 | 0.263 / 0.124 |
-| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.360 / 0.327 | 0.311 / 0.101 |
-| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.535 / 0.479 | 0.451 / 0.153 |
-| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.361 / 0.412 | 0.297 / 0.356 |
-| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.532 / 1.140 | 0.431 / 0.868 |
-| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.354 / 0.310 | 0.294 / 0.101 |
-| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.525 / 0.450 | 0.427 / 0.153 |
-| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.372 / 0.415 | 0.311 / 0.356 |
-| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.545 / 1.148 | 0.451 / 0.868 |
+| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.229 / 0.236 | 0.175 / 0.259 |
+| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.360 / 0.347 | 0.250 / 0.371 |
+| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.229 / 0.305 | 0.176 / 0.075 |
+| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.366 / 0.451 | 0.250 / 0.117 |
+| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.312 / 0.345 | 0.259 / 0.116 |
+| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.446 / 0.510 | 0.364 / 0.178 |
+| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.308 / 0.140 | 0.238 / 0.120 |
+| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.438 / 0.234 | 0.333 / 0.227 |
+| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.298 / 0.325 | 0.236 / 0.116 |
+| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.427 / 0.476 | 0.330 / 0.178 |
+| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.332 / 0.141 | 0.260 / 0.120 |
+| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.471 / 0.240 | 0.364 / 0.227 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `SUM = (!A&B)|(A&!B)`, with `!B` a rising A takes SUM from 0 to 1, and with `B` a rising A takes SUM from 1 to 0. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 
