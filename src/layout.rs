@@ -120,6 +120,9 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         // Diffusion-contact li1 must clear the gate-contact li1 band (li.3).
         let n_li_top = pad_y - pad_half_h - r.li_space;
         let p_li_bottom = pad_y + pad_half_h + r.li_space;
+        // Beside a split column the contacts clear its lower and upper gate contacts.
+        let beside_split = |k: usize| strips.iter().any(|s| [k.checked_sub(1), Some(k)].into_iter().flatten().any(|g| s.split.get(g) == Some(&true)));
+        let (split_n_li_top, split_p_li_bottom) = (pad_lo - pad_half_h - r.li_space, pad_hi + pad_half_h + r.li_space);
 
         for strip in &strips {
             let is_n = strip.device.is_n();
@@ -151,6 +154,7 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
                 let x = grid::column_x(2 * k);
                 let (d0, d1) = span(strip.contact_w(k));
                 let mut licons = Vec::new();
+                let (n_li_top, p_li_bottom) = if beside_split(k) { (split_n_li_top, split_p_li_bottom) } else { (n_li_top, p_li_bottom) };
                 if is_n {
                     let mut y0 = (r.li_space + tech::unithd().li_rail_half + r.li_encl_licon_end).max(d0 + r.diff_encl_licon);
                     while y0 + r.licon_size + r.diff_encl_licon <= d1 && y0 + r.licon_size + r.li_encl_licon_end <= n_li_top {
@@ -178,10 +182,37 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
             }
         }
         // Gates: one poly line per gate column, from the strips it crosses to its contact.
+        // A split column (`/net`) has an n poly with its contact as low as the n strip
+        // allows and a p poly with its contact as high as the p strip allows.
+        let split_pads = (pad_lo, pad_hi);
+        let mut split_npc: Vec<Rect> = Vec::new();
         let gate_columns = strips.iter().map(|s| s.gates.len()).max().unwrap_or(0);
         for g in 0..gate_columns {
             let on: Vec<_> = strips.iter().filter(|s| s.gates.get(g).is_some_and(|x| x.is_some())).collect();
             let Some(first) = on.first() else { continue };
+            if on.iter().any(|s| s.split[g]) {
+                let (lo, hi) = split_pads;
+                if hi - lo < 2 * pad_half_h + r.poly_space.max(r.li_space) {
+                    return Err(fail(first.line, format!("no room for the split gate contacts at position {}: they need {} um between the n and p strips' contact limits, the strips leave {} um; narrow the devices", 2 * g + 2, (2 * pad_half_h + r.poly_space.max(r.li_space)) as f64 / 1e3, (hi - lo) as f64 / 1e3)));
+                }
+                let x = grid::column_x(2 * g + 1);
+                for (is_n, y) in [(true, lo), (false, hi)] {
+                    let part: Vec<_> = on.iter().filter(|s| s.device.is_n() == is_n).collect();
+                    let Some(s) = part.first() else { continue };
+                    let net = s.gates[g].clone().unwrap();
+                    let l = part.iter().map(|s| s.l).max().unwrap();
+                    let (y0, y1) = if is_n { (part.iter().map(|s| n_base(s)).min().unwrap() - r.poly_endcap, y + pad_half_h) } else { (y - pad_half_h, local.pdiff_base + r.poly_endcap) };
+                    shapes.push(Shape { layer: Layer::Poly, rect: place(Rect::new(x - l / 2, y0, x + l / 2, y1)), net: Some(net.clone()) });
+                    shapes.extend(gate_contact(x, y, &net).into_iter().map(|mut c| {
+                        c.rect = place(c.rect);
+                        c
+                    }));
+                    let li = place(around(x, y, licon_half, pad_half_h));
+                    terminal_rects.push((net, li));
+                    split_npc.push(around(x, y, licon_half + r.npc_encl_licon, licon_half + r.npc_encl_licon));
+                }
+                continue;
+            }
             let net = first.gates[g].clone().unwrap();
             let l = on.iter().map(|s| s.l).max().unwrap();
             if l > grid::GATE_PITCH - r.licon_size - 2 * r.licon_gate_space {
@@ -193,12 +224,24 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
             let y0 = n_bottom.map_or(pad_y - pad_half_h, |b| b - r.poly_endcap);
             let y1 = if has_p { local.pdiff_base + r.poly_endcap } else { pad_y + pad_half_h };
             shapes.push(Shape { layer: Layer::Poly, rect: place(Rect::new(x - l / 2, y0, x + l / 2, y1)), net: Some(net.clone()) });
-            let pad = around(x, pad_y, licon_half + r.poly_encl_licon, pad_half_h);
-            shapes.push(Shape { layer: Layer::Poly, rect: place(pad), net: Some(net.clone()) });
-            shapes.push(Shape { layer: Layer::Licon1, rect: place(around(x, pad_y, licon_half, licon_half)), net: Some(net.clone()) });
-            let li = place(around(x, pad_y, licon_half, pad_half_h));
-            shapes.push(Shape { layer: Layer::Li1, rect: li, net: Some(net.clone()) });
-            terminal_rects.push((net, li));
+            shapes.extend(gate_contact(x, pad_y, &net).into_iter().map(|mut c| {
+                c.rect = place(c.rect);
+                c
+            }));
+            terminal_rects.push((net, place(around(x, pad_y, licon_half, pad_half_h))));
+        }
+        // The split contacts' NPC: one piece below and one above the template band, each
+        // spanning its contacts and merging with the band (npc.2 between neighbours).
+        for below in [true, false] {
+            let (band_lo, band_hi) = tech::NPC_BAND;
+            let side: Vec<&Rect> = split_npc.iter().filter(|n| (n.y0 < band_lo) == below && (n.y1 > band_hi) != below).collect();
+            if side.is_empty() {
+                continue;
+            }
+            let x0 = side.iter().map(|n| n.x0).min().unwrap();
+            let x1 = side.iter().map(|n| n.x1).max().unwrap();
+            let rect = if below { Rect::new(x0, side.iter().map(|n| n.y0).min().unwrap(), x1, band_lo) } else { Rect::new(x0, band_hi, x1, side.iter().map(|n| n.y1).max().unwrap()) };
+            shapes.push(Shape { layer: Layer::Npc, rect: place(rect), net: None });
         }
         // The gate contacts' NPC, unless the template's band already encloses it, is kept
         // back from the side edges (tech::EDGE_LAYERS) and merges with that band.
@@ -370,6 +413,19 @@ fn run_diffusion(strip: &Strip, start: usize, end: usize, x0: i64, x1: i64) -> V
         }
     }
     pieces
+}
+
+/// A gate contact at `(x, y)`: poly pad, licon and its li1 (unplaced, row-local).
+fn gate_contact(x: i64, y: i64, net: &str) -> [Shape; 3] {
+    let r = RULES;
+    let licon_half = half(r.licon_size);
+    let pad_half_h = licon_half + r.poly_encl_licon_end;
+    let net = Some(net.to_string());
+    [
+        Shape { layer: Layer::Poly, rect: around(x, y, licon_half + r.poly_encl_licon, pad_half_h), net: net.clone() },
+        Shape { layer: Layer::Licon1, rect: around(x, y, licon_half, licon_half), net: net.clone() },
+        Shape { layer: Layer::Li1, rect: around(x, y, licon_half, pad_half_h), net },
+    ]
 }
 
 fn gate_pad_row(shapes: &[Shape], licon: &Shape) -> bool {
@@ -648,6 +704,47 @@ mod tests {
         let polys = l.shapes.iter().filter(|s| s.layer == Layer::Poly && s.net.as_deref() == Some("A") && s.rect.y1 - s.rect.y0 > 1000).count();
         assert_eq!(polys, 2);
         assert_eq!(c.devices().iter().map(|d| d.fingers).collect::<Vec<_>>(), [2, 2]);
+    }
+
+    #[test]
+    fn a_split_column_gives_the_n_and_p_gates_their_own_contacts() {
+        let text = "cell gatelabs__x\npins A Y EN EN_B\nstrip n w=0.48 : Y B VGND . . . A /EN Y\nstrip p w=0.62 : Y B VPWR . . . A /EN_B Y\n";
+        let l = generate(&symbolic::parse(text, Path::new("s.sym")).unwrap()).unwrap();
+        assert_eq!(l.edge_rule_breaks(), Vec::<String>::new());
+        let x = grid::column_x(7);
+        let at_x = |layer: Layer, net: &str| -> Vec<Rect> { l.net_shapes(layer, net).map(|s| s.rect).filter(|r| r.x0 < x && r.x1 > x).collect() };
+        let (en_licon, enb_licon) = (at_x(Layer::Licon1, "EN"), at_x(Layer::Licon1, "EN_B"));
+        assert_eq!((en_licon.len(), enb_licon.len()), (1, 1), "one contact per gate");
+        let row = l.net_shapes(Layer::Licon1, "B").map(|s| s.rect).find(|r| r.y0 > 800 && r.y1 < 1700).unwrap();
+        assert!(en_licon[0].y1 < row.y1 && enb_licon[0].y0 > row.y0, "EN below and EN_B above the row's contacts");
+        // The two polys, their pads and li1 keep poly.2 and li.3 from each other.
+        let (en_poly, enb_poly) = (at_x(Layer::Poly, "EN"), at_x(Layer::Poly, "EN_B"));
+        for a in &en_poly {
+            for b in &enb_poly {
+                assert!(gap(a, b) >= RULES.poly_space, "{a:?} {b:?}");
+            }
+        }
+        let li: Vec<&Shape> = l.shapes.iter().filter(|s| s.layer == Layer::Li1 && s.rect.x1 - s.rect.x0 < l.width).collect();
+        for (i, a) in li.iter().enumerate() {
+            for b in &li[i + 1..] {
+                if a.net != b.net {
+                    assert!(gap(&a.rect, &b.rect) >= RULES.li_space, "{a:?} {b:?}");
+                }
+            }
+        }
+        // Both contacts sit in NPC that merges with the template band.
+        let npc = on(&l, Layer::Npc);
+        for c in en_licon.iter().chain(&enb_licon) {
+            let e = RULES.npc_encl_licon;
+            let covered = |x: i64, y: i64| npc.iter().any(|n| n.x0 <= x && x <= n.x1 && n.y0 <= y && y <= n.y1);
+            assert!((c.x0 - e..=c.x1 + e).step_by(5).all(|x| (c.y0 - e..=c.y1 + e).step_by(5).all(|y| covered(x, y))), "{c:?} in {npc:?}");
+        }
+        assert!(npc.iter().all(|n| n.y1 >= tech::NPC_BAND.0 && n.y0 <= tech::NPC_BAND.1), "{npc:?}");
+        assert_eq!(l.terminals["EN"].len() + l.terminals["EN_B"].len(), 2);
+        // At the full row widths the two contacts do not fit between the strips.
+        let wide = text.replace("w=0.48", "w=0.52").replace("w=0.62", "w=0.64");
+        let e = generate(&symbolic::parse(&wide, Path::new("w.sym")).unwrap()).unwrap_err();
+        assert!(e.message.contains("no room for the split gate contacts at position 8"), "{e}");
     }
 
     const LVT: &str = "cell gatelabs__x\npins A G ZN\nstrip n w=0.42 : Y A VGND\nstrip n.lvt w=0.42 : . . . . . . Y G Z\nstrip n w=0.42 : . . . . . . . . . . . . ZN Z VGND\nstrip p w=0.64 : Y A VPWR . . . . . . . . . ZN Z VPWR\n";

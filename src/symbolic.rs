@@ -21,8 +21,10 @@
 //! finger, sharing diffusion: `Y A VGND A Y` is one x2 device; [`SymbolicCell::devices`]
 //! merges the fingers again. `n.lvt` strips are nfet_01v8_lvt: the generator raises their
 //! diffusion, draws lvtn around them and steps the hvtp band back (see `layout`); keep
-//! them off the cell's first gate positions and away from other n strips. A gate column used by an n and a p strip must carry the
-//! same net (one poly line); split gates are not supported. Several strips of one
+//! them off the cell's first gate positions and away from other n strips. A gate column used by an n and a p strip carries
+//! one net on one poly line, unless both strips mark it split with `/net` (`/HN` under
+//! `/H`): the n gate then gets its own contact below the row's gate contacts and the p gate
+//! one above (see `layout`), so two nets reach the column. Several strips of one
 //! kind (for example of different widths) may share a row when `. . .` separates them.
 use crate::tech::Device;
 use std::fmt;
@@ -75,6 +77,8 @@ pub struct Strip {
     pub gates: Vec<Option<String>>,
     /// Drawn width of each gate position's device, nm (the strip's `w=` unless `net@<um>`).
     pub gate_w: Vec<i64>,
+    /// Whether each gate position is marked split (`/net`): own poly and contact.
+    pub split: Vec<bool>,
     /// Source line, for later error messages.
     pub line: usize,
 }
@@ -316,6 +320,7 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
     let mut diff = Vec::new();
     let mut gates = Vec::new();
     let mut gate_w = Vec::new();
+    let mut split = Vec::new();
     for (i, t) in tokens.iter().enumerate() {
         if i % 2 == 0 {
             diff.push(match *t {
@@ -325,6 +330,9 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
                 t => return Err(format!("expected a diffusion token (net, ~net or .) at position {}, found `{t}`", i + 1)),
             });
         } else {
+            let marked = t.starts_with('/');
+            split.push(marked);
+            let t = &t.trim_start_matches('/');
             let (net, own_w) = match t.split_once('@') {
                 Some((net, v)) => {
                     let nm = um_to_nm(v).ok_or_else(|| format!("expected a width in um on the 5 nm grid after `{net}@` at position {}, found `{v}`", i + 1))?;
@@ -336,7 +344,7 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
                 None => (*t, w),
             };
             gates.push(match net {
-                "." if own_w == w => None,
+                "." if own_w == w && !marked => None,
                 t if is_net_name(t) => Some(t.to_string()),
                 t => return Err(format!("expected a gate net, `net@<um>` or `.` at position {}, found `{t}`", i + 1)),
             });
@@ -365,7 +373,7 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
             }
         }
     }
-    Ok(Strip { device, w, l, row, diff, gates, gate_w, line })
+    Ok(Strip { device, w, l, row, diff, gates, gate_w, split, line })
 }
 
 fn check_gate_columns(cell: &SymbolicCell) -> Result<(), (usize, String)> {
@@ -389,8 +397,11 @@ fn check_gate_columns(cell: &SymbolicCell) -> Result<(), (usize, String)> {
             }
             for (i, (ga, gb)) in a.gates.iter().zip(&b.gates).enumerate() {
                 if let (Some(x), Some(y)) = (ga, gb) {
-                    if x != y {
-                        return Err((b.line, format!("gate column {} carries `{x}` on one strip and `{y}` on the other: split gates are not supported", 2 * i + 2)));
+                    match (a.split[i], b.split[i]) {
+                        (true, true) => {}
+                        (false, false) if x == y => {}
+                        (false, false) => return Err((b.line, format!("gate column {} carries `{x}` on one strip and `{y}` on the other: mark both `/{x}` and `/{y}` to split the column", 2 * i + 2))),
+                        _ => return Err((b.line, format!("gate column {} is marked split (`/`) on one strip only: mark it on both", 2 * i + 2))),
                     }
                 }
             }
@@ -432,7 +443,12 @@ mod tests {
         assert_eq!(e.line, 2);
         assert!(e.message.starts_with("expected `cell`"));
         let e = error_of("cell gatelabs__x\nstrip n w=0.42 : A EN Y\nstrip p w=0.42 : A EB Y\n");
-        assert!(e.message.contains("split gates"), "{e}");
+        assert!(e.message.contains("mark both `/EN` and `/EB`"), "{e}");
+        let e = error_of("cell gatelabs__x\nstrip n w=0.42 : A /EN Y\nstrip p w=0.42 : A EB Y\n");
+        assert!(e.message.contains("on one strip only"), "{e}");
+        let c = parse("cell gatelabs__x\nstrip n w=0.42 : A /EN Y\nstrip p w=0.42 : A /EB@0.60 Y\n", Path::new("s.sym")).unwrap();
+        assert_eq!((c.strips[0].split[0], c.strips[1].gate_w[0]), (true, 600));
+        assert_eq!(c.transistors().iter().map(|t| t.gate.as_str()).collect::<Vec<_>>(), ["EN", "EB"]);
         let e = error_of("cell gatelabs__x\nstrip n w=0.42 : A E Y\nstrip n w=0.6 : . . . . B F C\n");
         assert!(e.message.contains("leave `. . .`"), "{e}");
         assert!(parse("cell gatelabs__x\nstrip n w=0.42 : A E Y\nstrip n w=0.6 : . . . . . . B F C\n", Path::new("ok.sym")).is_ok());
