@@ -21,7 +21,7 @@ two cores (integration tests 237 s, the OpenROAD block and its damaged copy abou
 each) and about 5 minutes on eight.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
-`make bench` (router benchmark), `make block` (the OpenROAD block), `make temps` (Liberty for
+`make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make block` (the OpenROAD block), `make temps` (Liberty for
 every corner), `make adders` (the M2 adder bench: our adders beside the kit's, extracted, over
 VDD and temperature; writes `docs/m2.md`, `docs/m2/sweep.csv` and plots).
 
@@ -54,7 +54,7 @@ submission (KLayout's deck is two thirds of it: docs/bench/grader.md).
   GDS and `.mag` are regenerated under `build/` and never committed. The layout name is
   `gatelabs__<cell>`, so Magic's view is `build/cells/<cell>/gatelabs__<cell>.mag`.
 - `src/`: the Rust core — `tech` (layers, rules, templates: the one place for numbers),
-  `symbolic` (source format), `layout` (geometry), `route` (Lee maze and track routers),
+  `symbolic` (source format), `layout` (geometry), `route` (negotiated-congestion, Lee maze and track routers),
   `routescript`, `write` (GDS, LEF, .mag), `signoff` (DRC/LVS/XOR runners), `models` (the one
   place every ngspice deck gets its SKY130 models from: docs/models.md), `charz`
   (characterization, Liberty), `grade`; `src/main.rs` is a thin CLI (`gatelabs --help`).
