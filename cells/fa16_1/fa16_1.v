@@ -1,0 +1,18 @@
+// gatelabs__fa16_1: hybrid full adder, SUM = A xor B xor CIN, COUT = majority(A, B, CIN).
+`timescale 1ns / 1ps
+`celldefine
+module gatelabs__fa16_1 (SUM, COUT, A, B, CIN);
+  output SUM, COUT;
+  input A, B, CIN;
+  assign SUM = A ^ B ^ CIN;
+  assign COUT = (A & B) | (CIN & (A ^ B));
+  specify
+    (A => SUM) = (0.0, 0.0);
+    (B => SUM) = (0.0, 0.0);
+    (CIN => SUM) = (0.0, 0.0);
+    (A => COUT) = (0.0, 0.0);
+    (B => COUT) = (0.0, 0.0);
+    (CIN => COUT) = (0.0, 0.0);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,65 @@
+# Lab fa16_1: a hybrid full adder
+
+Draw `gatelabs__fa16_1` in the sky130 `unithd` frame (2.72 um high, whole 0.46 um sites
+wide, VGND and VPWR met1 rails 0.48 um wide):
+
+    SUM  = A xor B xor CIN
+    COUT = A.B + CIN.(A xor B)
+
+After the 16-transistor DCVSL-CPL-TG hybrid adder: H = A xor B, SUM = H xor CIN,
+COUT = A.H' + CIN.H. H and HN = !H come from the XOR-XNOR module of lab xnx8_1: two pass
+nfets make HN's 0s, a pfet stack A.B its 1 at A = B = 0, a feedback pfet gated by H
+restores its 1 at A = B = 1, and an inverter drives H = !HN. (A true DCVSL pull-down for
+H would need !A and !B, two more inverters; the feedback pfet does the cross-coupled
+load's work.) SUM: a transmission gate (nfet gated by HN, pfet by H) passes CIN while
+H = 0; while H = 1 an inverter on CIN, powered from H and HN instead of the rails, drives
+!CIN. COUT: transmission gates pass CIN while H = 1 and A while H = 0. Fifteen devices,
+one fewer than the paper's sixteen, and every output reaches the rails: each is passed
+through a full transmission gate or driven from H and HN, which are full swing.
+
+## What to do
+
+Start from the skeleton in this folder:
+
+- `skeleton.sym`: the reference's 15 devices placed (n w=0.52, p w=0.64, the feedback
+  pfet 0.42, L=0.15). n: the H inverter, then the pass pair B-A-HN-B-A, which shares A
+  with the carry TG nfet A-HN-COUT, the carry TG nfet COUT-H-CIN, the SUM TG nfet
+  CIN-HN-SUM and the CIN inverter's nfet SUM-CIN-HN; p: the H inverter, the feedback pfet,
+  the stack HN-B-A-VPWR (middle uncontacted), the carry TG pfets A-H-COUT-HN-CIN, and,
+  beyond the n run, the SUM TG pfet CIN-H-SUM and the CIN inverter's pfet SUM-CIN-H.
+- `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
+  and pin labels, and fails LVS.
+
+Write the router script: `router negotiated`, an `order`, and `cost` lines where the
+router needs help. H and HN each drive gates in every stage and must cross the whole cell
+through the gate-contact band, where little room is left; try cheap bends (`bend=30`).
+Save the two files as `fa16_1.sym` and `fa16_1.route` in one folder and look at the
+result with `gatelabs build <folder>`. A `.mag` or `.gds` is accepted too (pins on li1,
+VPWR/VGND on met1, implants across the full cell width).
+
+## Running the grader
+
+    gatelabs grade --lab fa16_1 my_fa16_1/             # a folder with fa16_1.sym + fa16_1.route
+    gatelabs grade --lab fa16_1 gatelabs__fa16_1.mag   # or a .mag, or a .gds
+    gatelabs grade --lab fa16_1 my_fa16_1/ --json      # machine-readable
+    gatelabs grade --lab fa16_1 submissions/            # a whole class: gradebook.csv beside it
+
+The exit status is 0 only when every check passes. Reports (`report.txt`, `report.json`),
+scratch files and DRC pictures land in `build/grade/fa16_1/<submission>/` (`--out` moves
+them).
+
+## The checks
+
+Each check scores 0 to 1 and says why; 1 passes. A check that needs an earlier one
+(everything needs `build`; `lvs` and `sim` need `extract`) scores 0 with "not run" when
+that one produced nothing.
+
+| check | what it means |
+|---|---|
+| build | The submission becomes a GDS whose cell is `gatelabs__fa16_1`: the symbolic source builds and routes (parse errors give file:line), or Magic reads the .mag, or the .gds reads. |
+| template | The unithd frame: areaid.standardc at (0, 0), 2.72 um high, whole sites wide, both met1 rails, VPWR/VGND on met1, the pins A, B, CIN, SUM, COUT labelled on li1 and no other li1 labels. |
+| drc_magic | Magic DRC (`drc(full)`) with the cell between two kit tap cells and in a two-row abutment array; names the rules, counts, first places, and draws a PNG when it fails. |
+| drc_klayout | The same placements through the kit's KLayout deck (FEOL, BEOL, off-grid). |
+| extract | Magic extracts devices, C, and R+C; fails when a pin of the reference netlist is missing. |
+| lvs | netgen against `cells/fa16_1/fa16_1.cdl`: every device, net and pin must match; a gate not joined to its net shows as an extra net. A failure lists the nets, devices and pins that differ. |
+| sim | The R+C netlist in ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V over every legal input vector, 50 ps edges, 5 fF on each output, 2 ns per vector; SUM and COUT compared with `cells/fa16_1/fa16_1.v` under iverilog at full swing (a 0 at most 10 % of VDD, a 1 at least 90 %). Scored as the share of right output levels. |

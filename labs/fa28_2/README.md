@@ -1,0 +1,63 @@
+# Lab fa28_2: the mirror full adder at x2 drive
+
+Draw `gatelabs__fa28_2` in the sky130 `unithd` frame (2.72 um high, whole 0.46 um sites
+wide, VGND and VPWR met1 rails 0.48 um wide):
+
+    SUM  = A xor B xor CIN
+    COUT = A.B + CIN.(A + B)
+
+The 28-transistor complementary mirror adder. The carry stage makes CN = !COUT: its
+pull-down is A.B in series, beside CIN in series with A || B; its pull-up is the same
+network mirrored to VPWR (not the dual), which works because the majority function is
+self-dual. The sum stage makes SN = !SUM: pull-down A.B.CIN in series, beside CN in series
+with A || B || CIN, mirrored likewise. Inverters drive SUM = !SN and COUT = !CN. Every
+output is static and full swing. This lab is fa28_1 at twice the output drive: each
+output inverter is two fingers of n 0.52 / p 0.64 um sharing the output contact. The carry node CN feeds the sum stage: cut it and SUM
+is wrong whenever the carry matters.
+
+## What to do
+
+Start from the skeleton in this folder:
+
+- `skeleton.sym`: the reference's devices placed in one n and one p diffusion run (n
+  w=0.52, p w=0.64, L=0.15): n: the SUM inverter's two fingers around SUM, the COUT
+  inverter's two fingers around COUT, then the networks of fa28_1; p the same, gate for
+  gate. With both inverters in two fingers the odd-degree nodes pair up and one diffusion
+  run remains possible: 33 columns, 18 sites, the kit's fa_2 width.
+- `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
+  and pin labels, and fails LVS.
+
+Write the router script: `router negotiated`, an `order`, and `cost` lines where the
+router needs help. A, B and CIN each drive several gate columns and CN crosses from the
+carry stage into the sum stage, all through the middle of the cell, where the gate
+contacts leave little room; the reference's order and cost line are in
+`cells/fa28_2/fa28_2.route` once you have tried your own. Save the two files as `fa28_2.sym` and `fa28_2.route` in one folder and look
+at the result with `gatelabs build <folder>`. A `.mag` or `.gds` is accepted too (pins on
+li1, VPWR/VGND on met1, implants across the full cell width).
+
+## Running the grader
+
+    gatelabs grade --lab fa28_2 my_fa28_2/             # a folder with fa28_2.sym + fa28_2.route
+    gatelabs grade --lab fa28_2 gatelabs__fa28_2.mag   # or a .mag, or a .gds
+    gatelabs grade --lab fa28_2 my_fa28_2/ --json      # machine-readable
+    gatelabs grade --lab fa28_2 submissions/            # a whole class: gradebook.csv beside it
+
+The exit status is 0 only when every check passes. Reports (`report.txt`, `report.json`),
+scratch files and DRC pictures land in `build/grade/fa28_2/<submission>/` (`--out` moves
+them).
+
+## The checks
+
+Each check scores 0 to 1 and says why; 1 passes. A check that needs an earlier one
+(everything needs `build`; `lvs` and `sim` need `extract`) scores 0 with "not run" when
+that one produced nothing.
+
+| check | what it means |
+|---|---|
+| build | The submission becomes a GDS whose cell is `gatelabs__fa28_2`: the symbolic source builds and routes (parse errors give file:line), or Magic reads the .mag, or the .gds reads. |
+| template | The unithd frame: areaid.standardc at (0, 0), 2.72 um high, whole sites wide, both met1 rails, VPWR/VGND on met1, the pins A, B, CIN, SUM, COUT labelled on li1 and no other li1 labels. |
+| drc_magic | Magic DRC (`drc(full)`) with the cell between two kit tap cells and in a two-row abutment array; names the rules, counts, first places, and draws a PNG when it fails. |
+| drc_klayout | The same placements through the kit's KLayout deck (FEOL, BEOL, off-grid). |
+| extract | Magic extracts devices, C, and R+C; fails when a pin of the reference netlist is missing. |
+| lvs | netgen against `cells/fa28_2/fa28_2.cdl`: every device, net and pin must match; a gate not joined to its net shows as an extra net. A failure lists the nets, devices and pins that differ. |
+| sim | The R+C netlist in ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V over every legal input vector, 50 ps edges, 5 fF on each output, 2 ns per vector; SUM and COUT compared with `cells/fa28_2/fa28_2.v` under iverilog at full swing (a 0 at most 10 % of VDD, a 1 at least 90 %). Scored as the share of right output levels. |
