@@ -15,9 +15,9 @@ every input vector on the R+C extraction at tt 27 C and ss 125 C.
 | xnx8_1 | 7 | 7 | <= 7 | 0.35 / 0.92 (B->XN rise / B->X fall) | full at both corners |
 | ha_1 | 10 | 9 | <= 10 | 0.42 / 1.15 (B->SUM fall) | full at both corners |
 | cplsum_1 | 7 (2 lvt) | 9 | - (7 as the TG version) | 0.40 / 0.82 (CIN->S rise / fall) | full at both corners |
-| fa16_1 | 15 (drawn) | 14 (drawn) | <= 16 | - | not delivered: does not route |
-| fa28_1 | 28 | 17 (drawn) | <= 16 | - | not delivered: does not route |
-| fa28_2 | 28 | 18 (planned) | <= 18 | - | not delivered |
+| fa16_1 | 15 | 14 | <= 16 | not characterized yet | full at both corners (grader sim) |
+| fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 | not characterized yet | full at both corners (grader sim) |
+| fa28_2 | 28 (both inverters in two fingers) | 18 | <= 18 | not characterized yet | full at both corners (grader sim) |
 
 **xnx8_1** makes XN from A and B alone: two pass nfets (B passes A, A passes B) for its 0s,
 a pfet stack A.B for its 1 at A = B = 0, and a feedback pfet gated by X that lifts XN from
@@ -81,28 +81,50 @@ things showed up on the way:
   diffusion, not licon.14's 0.19 um. Magic checks the sum; the earlier cells never came
   near it and are unchanged byte for byte.
 
-## Misses and their cause
+- Split gate columns (`/net` on the n and the p strip of one column): the n gate gets its
+  own poly and contact as low as the n strip allows, the p gate its own as high as the p
+  strip allows, so a transmission gate (n gated by HN, p by H) takes one column instead of
+  two. The two contacts need 0.54 um between the strips' contact limits (poly.2 and li.3
+  between the pads), so the strips must be narrower than the library's 0.52 / 0.64 um
+  (n 0.48 with p 0.60 fits and keeps the row of the other gate contacts at 1.36 um).
+  Diffusion contacts beside a split column stay li.3 clear of its contacts; the contacts'
+  NPC is one piece below and one above the template band, merged with it, so the edge
+  rule holds. Proven on a test cell (a split transmission gate plus an inverter): Magic
+  `drc(full)` 0 and the kit deck 0 between taps and in the array, LVS unique, abutment
+  screen 0. The existing cells build byte for byte as before (GDS and LEF). It trades
+  lanes for columns: a split column's two contacts block both li1 tracks beside the row
+  there. No delivered cell uses it: the negotiated router routed the adders as they were
+  placed (below).
 
-- **fa16_1, fa28_1, fa28_2: not routed.** Their symbolic sources place within the goals
-  (fa16_1 in 14 sites, 15 devices; fa28_1 in 17 sites, see below). The maze router
-  (li1 + met1) found no wiring for either in a few hundred net orders under three cost
-  settings each (fa16_1 also with the track router). The cause is capacity at the
-  gate-contact band. All gate contacts sit in one li1 row, and li1 cannot cross that row
-  between two contacted gate columns (0.31 um between pads, 0.51 um needed), so every
-  n-to-p join is a met1 vertical.
-  A net reaches its gate contacts along three lanes only: the li1 track below the row,
-  the li1 track above it, and met1 over the row itself. A met1 track farther out needs
-  stubs, and the row's met1 blocks them. Routing A, B and CIN alone shows this: they take
-  exactly those three lanes across the cell. In the middle of fa28_1, four nets need their
-  gate contacts (A, B, CIN, CN), besides the S3/T3 and C2/D2 jumpers and the SN join; in
-  fa16_1, five do (H, HN, CIN, A, B). A better router (issue 11) cannot add lanes. The
-  generator has to: for example a second gate-contact row (possible with narrower devices),
-  poly straps that let same-net gates share one contact and free an li1 channel over the
-  contact-less gate, or split n/p gate columns for the transmission-gate pairs of fa16_1.
-  These sources are not committed.
+## Routing the full adders, and the misses
+
+- **The three full adders route with the negotiated router; the lane count was wrong.**
+  The earlier note said that only three lanes cross the gate-contact band (the li1 track
+  below the row of gate contacts, the one above it, and met1 over the row), so fa28_1 (A,
+  B, CIN, CN in the middle) and fa16_1 (H, HN, CIN, A, B) could not route, and that the
+  generator had to add lanes. The placements were not changed, and the negotiated router
+  (branch `router`, issue 11) routes all three: a random search over net orders with
+  three cost settings (`met1=0`; `met1=1 share=300 growth=130`; `met1=2 bend=30`) found a
+  routing for each in its first few minutes. The maze router had found none in the
+  earlier session's few hundred orders, nor in 180 order/cost trials in this session
+  (fa16_1 with split transmission-gate columns). The count was of one cut, and the
+  negotiated router does not route the nets one at a time into it. The scripts are in
+  `cells/<cell>/<cell>.route`.
+- Each cell signs off: Magic `drc(full)` 0 and the kit deck 0 between taps and in the
+  array, LVS unique match, no XOR-equal kit cell (closest: dfxtp_2 for fa28_1, a22o_4 for
+  fa16_1, fa_2 for fa28_2), and the abutment screen and pair layouts are clean. The lab
+  reference passes the grader's simulation at tt 27 C and ss 125 C: 40 of 40 output
+  levels at full swing for each cell.
+- fa16_1 has 15 devices, one fewer than the seed's 16, and no devices were added: every
+  output reaches the rails. H and HN are full swing (the xnx8_1 module with its feedback
+  pfet and inverter). SUM passes CIN through a full transmission gate or comes from the
+  inverter powered from H and HN. COUT passes CIN or A through full transmission gates.
+- fa28_1's COUT inverter has n fingers of 0.42 um, not 0.36 um. Magic extracts a 0.36 um
+  nfet as `special_nfet_01v8`, which LVS does not match.
 - **fa28_1 at 17 sites, not 16.** Both mirror networks share one gate order, and each
   needs one diffusion run. The networks have four nodes of odd degree: VGND, the carry's
   (A+B) node, SUM and COUT. One Euler path exists only after one of them is made even. Two
   fingers on the COUT inverter do that for one extra gate pitch (31 columns, 17 sites); a
   diffusion break instead costs two pitches (18 sites). With both inverters in two fingers,
-  fa28_2 would take 18 sites (33 columns), within its goal (counted, not drawn).
+  fa28_2 takes 18 sites (33 columns), within its goal: each finger is as wide as fa28_1's
+  SUM inverter (n 0.52, p 0.64), so each output has twice that drive.
