@@ -36,7 +36,9 @@ Five labs, each a reference cell in `cells/<lab>/` and a student skeleton plus l
     ./target/release/gatelabs grade --lab mux2i_1 class/ --csv book.csv   # a folder, in parallel
 
 M2 labs (adders, `docs/m2.md`): `xnx8_1` (XOR-XNOR module from A and B alone), `ha_1`
-(half adder), and `cplsum_1` redone as a true CPL sum with `nfet_01v8_lvt` pass devices.
+(half adder), `cplsum_1` redone as a true CPL sum with `nfet_01v8_lvt` pass devices, and
+the full adders `fa16_1` (15-device DCVSL-CPL-TG hybrid), `fa28_1` (28-transistor mirror
+adder) and `fa28_2` (the same at x2 drive).
 
 A submission is a completed `<lab>.sym` + `<lab>.route`, or a `.mag`/`.gds` drawn in Magic
 or KLayout. Checks: build, template, Magic DRC and the kit KLayout deck (between taps and
@@ -77,7 +79,8 @@ signal pins on li1, `areaid.standardc` on every cell, tapless (use the kit's tap
 Devices are `nfet_01v8` and `pfet_01v8_hvt`, and `nfet_01v8_lvt` where a low-swing node
 needs it (lvtn kept inside the cell). Gates sit on a 0.48 um pitch with a
 diffusion-contact column between neighbours; gate contacts share one band between the
-n and p strips. Every implant and marker layer that reaches a side edge (NPC, nsdm, psdm,
+n and p strips (a split column, `/net` in the source, gives its n and p gates their own
+contacts below and above that band). Every implant and marker layer that reaches a side edge (NPC, nsdm, psdm,
 hvtp, nwell) is a full-width band at the heights most kit cells show there (NPC 0.975-1.345
 um, whatever the height of a cell's gate contacts); other shapes on those layers, and lvtn,
 stay back from the side edges (`tech::EDGE_LAYERS`). `gatelabs signoff` proves it: a screen
