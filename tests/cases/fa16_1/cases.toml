@@ -24,7 +24,7 @@ reason = { check = "lvs", contains = "Netlists do not match" }
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [1.25, 0.80, 1.75, 0.97] }]
+edits = [{ op = "add", layer = [68, 20], box = [4.85, 1.06, 5.35, 1.23] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }

@@ -117,13 +117,13 @@ things showed up on the way:
   levels at full swing for each cell.
 - The allcells block (`blocks/allcells/run.sh real`, with a tt Liberty of the committed
   cells plus tt characterizations of xnx8_1, ha_1, cplsum_1 and the three adders merged in,
-  not committed) passes with fa28_1 and fa28_2 placed before tgmaj_1: route DRC 0, Magic
-  `drc(full)` 0, kit deck 0, LVS unique, 65.5 s in all. With fa16_1 also placed it
-  failed: the detailed router spent 463 s and left one met1 short of net `o5_COUT` with the
-  fa16_1 instance (its COUT pin, met1 at 38.19-38.33, 37.16-37.30 um in the block), and LVS
-  then failed on pin matching. fa16_1 is therefore not in `cells.txt`. Its internal met1
-  leaves the block router too little room to reach COUT; a re-route of fa16_1 with dearer
-  met1 is the next step.
+  not committed) passes with fa16_1, fa28_1 and fa28_2 placed before tgmaj_1: route DRC 0,
+  Magic `drc(full)` 0, kit deck 0, LVS unique, 54.3 s in all; the damaged run is rejected
+  as required. The first fa16_1 routing (`met1=2`) failed there: the detailed router
+  spent 463 s and left one met1 short between net `o5_COUT` and the fa16_1 instance at
+  its COUT pin, and LVS failed on pin matching. The cell's own met1 left the block router
+  no clean way in. Re-routed with `met1=10` (met1 ten times dearer than li1) it signs off
+  as before, and the block passes.
 - fa16_1 has 15 devices, one fewer than the seed's 16, and no devices were added: every
   output reaches the rails. H and HN are full swing (the xnx8_1 module with its feedback
   pfet and inverter). SUM passes CIN through a full transmission gate or comes from the

@@ -32,7 +32,8 @@ Start from the skeleton in this folder:
 
 Write the router script: `router negotiated`, an `order`, and `cost` lines where the
 router needs help. H and HN each drive gates in every stage and must cross the whole cell
-through the gate-contact band, where little room is left; try cheap bends (`bend=30`).
+through the gate-contact band, where little room is left; try cheap bends (`bend=30`),
+and keep met1 dear (`met1=10`): a block router must still reach the pins from met1.
 Save the two files as `fa16_1.sym` and `fa16_1.route` in one folder and look at the
 result with `gatelabs build <folder>`. A `.mag` or `.gds` is accepted too (pins on li1,
 VPWR/VGND on met1, implants across the full cell width).
