@@ -121,14 +121,21 @@ pub fn plan(cell: &SymbolicCell, t: &Template, width: i64) -> Result<Option<LowS
     if island.x0 < edge_room {
         return Err((first.line, format!("the VDDL well starts {} um from the cell edge; it needs {} um: move the VDDL pfet right", island.x0 as f64 / 1e3, edge_room as f64 / 1e3)));
     }
-    let width = width.max(t.width(t.sites_for(island.x1 + edge_room)));
+    // The tap's nsdm and its hvtp and psdm cut-outs must stay the keep-back inside the
+    // side edges, so the edges keep the bands' profile.
+    let room = tap_edge_room();
+    // Room right of the island for a VPB well whose tap range holds a contact column.
+    let right_well = r.nwell_space + enclosed + 2 * h + grid::GATE_PITCH + room;
+    let width = width.max(t.width(t.sites_for(island.x1 + edge_room.max(right_well))));
     let mut vpb_wells = Vec::new();
     let mut taps = vec![low_tap];
     for piece in [Rect::new(-t.well_overhang, y0, island.x0 - r.nwell_space, y1), Rect::new(island.x1 + r.nwell_space, y0, width + t.well_overhang, y1)] {
+        // Kit double-height cells leave the nwell at their edges untapped for the
+        // neighbour to tap, so each edge needs a tapped VPB well.
         if piece.x1 - piece.x0 < r.nwell_width {
-            continue;
+            return Err((first.line, format!("the VDDL well leaves no room for a tapped VPWR well at the cell edge from {} to {} um: move the VDDL pfet away from it", piece.x0 as f64 / 1e3, piece.x1 as f64 / 1e3)));
         }
-        let tap = free_tap(cell, t, piece.x0.max(0) + enclosed, piece.x1.min(width) - enclosed, piece.x1, "VPWR")
+        let tap = free_tap(cell, t, (piece.x0 + enclosed).max(room), (piece.x1 - enclosed).min(width - room), piece.x1, "VPWR")
             .ok_or((first.line, format!("no free p zone for a VPWR tap in the well from {} to {} um: leave a column free", piece.x0 as f64 / 1e3, piece.x1 as f64 / 1e3)))?;
         taps.push(tap);
         vpb_wells.push(piece);
@@ -140,6 +147,13 @@ pub fn plan(cell: &SymbolicCell, t: &Template, width: i64) -> Result<Option<LowS
         }
     }
     Ok(Some(LowSupplyWell { island, vpb_wells, taps, width }))
+}
+
+/// How far a tap's edge stays from a side edge: its nsdm reaches `implant_encl_tap` past
+/// it, and that nsdm and the cut-outs it makes in psdm and hvtp keep their keep-back.
+fn tap_edge_room() -> i64 {
+    let keepback = [Layer::Nsdm, Layer::Psdm, Layer::Hvtp].map(|l| crate::tech::edge_layer(l).keepback).into_iter().max().expect("three layers");
+    keepback + RULES.implant_encl_tap
 }
 
 /// Side of the square met1 pad of a via drop: encloses both the mcon and the via.
@@ -199,15 +213,17 @@ impl LowSupplyWell {
                         shapes.push(Shape { layer, rect, net: None });
                     }
                 }
-                // hvtp over each well, in the halves of it that hold no tap.
+                // The full hvtp band, less the tap columns in the half-band each tap sits
+                // in (no hvtp over a tap); the other half keeps its pfets hvtp.
                 Layer::Hvtp => {
-                    for w in self.vpb_wells.iter().chain([&self.island]) {
-                        let (a, b) = (w.x0.max(0), w.x1.min(self.width));
-                        for (h0, h1) in [(y0, half_h), (half_h, y1)] {
-                            if !self.taps.iter().any(|tp| (a..b).contains(&tp.x) && (h0..h1).contains(&tp.y)) {
-                                shapes.push(Shape { layer, rect: Rect::new(a, h0, b, h1), net: None });
-                            }
-                        }
+                    let cut = |tp: &WellTap| {
+                        let rect = tp.rect();
+                        let (h0, h1) = if tp.y < half_h { (y0, half_h) } else { (half_h, y1) };
+                        Rect::new(rect.x0, h0, rect.x1, h1)
+                    };
+                    let cuts: Vec<Rect> = self.taps.iter().map(cut).collect();
+                    for rect in band_minus(Rect::new(0, y0, self.width, y1), &cuts) {
+                        shapes.push(Shape { layer, rect, net: None });
                     }
                 }
                 _ => shapes.push(Shape { layer, rect: Rect::new(0, y0, self.width, y1), net: None }),
@@ -298,11 +314,42 @@ mod tests {
 
     #[test]
     fn a_vpwr_pfet_beside_the_vddl_pfet_is_refused() {
-        let crowded = SHIFTER.replace("strip p w=0.64 row=1 : . . . . . . . . . . . . VDDL", "strip p w=0.42 row=1 : . . . . . . . . X A VPWR . . . VDDL");
+        let crowded = format!("{SHIFTER}strip p w=0.42 : . . . . . . . . . . . . . . . . X A VPWR\n");
         let e = planned(&crowded).unwrap_err();
         assert!(e.1.contains("VPB well"), "{e:?}");
         let near_edge = "cell gatelabs__t\ntemplate double\nstrip n w=0.42 row=1 : VGND A X\nstrip p w=0.64 row=1 : VDDL A X\n";
         assert!(planned(near_edge).unwrap_err().1.contains("cell edge"));
+    }
+
+    #[test]
+    fn both_edges_get_a_tapped_vpb_well() {
+        let w = planned(SHIFTER).unwrap().unwrap();
+        assert_eq!(w.vpb_wells.len(), 2);
+        assert!(w.vpb_wells[0].x0 < 0 && w.vpb_wells[1].x1 > w.width);
+        // the VDDL pfet four columns further left leaves the left edge no tapped well
+        let left = SHIFTER.replace("row=1 : . . . .", "row=1 :");
+        assert!(planned(&left).unwrap_err().1.contains("tapped VPWR well"));
+    }
+
+    #[test]
+    fn the_frame_shows_the_band_profile_at_both_edges() {
+        let t = tech::double_height();
+        let w = planned(SHIFTER).unwrap().unwrap();
+        for e in tech::EDGE_LAYERS {
+            let bands: Vec<(i64, i64)> = t.implants.iter().filter(|b| b.0 == e.layer).map(|b| (b.1, b.2)).collect();
+            for s in w.frame(&t).iter().filter(|s| s.layer == e.layer && s.layer != Layer::Nwell) {
+                let r = s.rect;
+                let inside = r.x0 >= e.keepback && r.x1 <= w.width - e.keepback;
+                let band = bands.contains(&(r.y0, r.y1)) && r.x1 - r.x0 >= e.keepback;
+                assert!(inside || band, "{} {r:?}", e.layer.name());
+            }
+        }
+        // the taps' hvtp cut-outs leave the other half of their columns
+        let hvtp: Vec<Rect> = w.frame(&t).into_iter().filter(|s| s.layer == Layer::Hvtp).map(|s| s.rect).collect();
+        for tp in &w.taps {
+            assert!(!hvtp.iter().any(|h| h.overlaps(&tp.rect())), "{tp:?}");
+            assert!(hvtp.iter().any(|h| h.x0 <= tp.rect().x0 && tp.rect().x1 <= h.x1 && (h.y1 <= tp.y || h.y0 >= tp.y)));
+        }
     }
 
     #[test]

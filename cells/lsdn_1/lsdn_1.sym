@@ -5,5 +5,5 @@
 cell gatelabs__lsdn_1
 template double
 pins A:in X:out
-strip n w=0.42 : . . . . . . . . AN A VGND AN X
-strip p w=1.00 : . . . . . . . . AN A VDDL AN X
+strip n w=0.42 : . . . . . . . . . . . . AN A VGND AN X
+strip p w=1.00 : . . . . . . . . . . . . AN A VDDL AN X

@@ -10,7 +10,7 @@ MACRO gatelabs__lsiso_1
     CLASS CORE  ;
     FOREIGN gatelabs__lsiso_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 7.820 BY 5.440 ;
+    SIZE 8.740 BY 5.440 ;
     SYMMETRY X Y ;
     SITE gatelabs_dbl ;
     PIN A
@@ -18,11 +18,11 @@ MACRO gatelabs__lsiso_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.395 0.995 1.565 1.325 ;
-                RECT 1.875 0.995 2.045 1.325 ;
                 RECT 2.355 0.995 2.525 1.325 ;
-                RECT 1.395 1.075 2.045 1.245 ;
-                RECT 1.875 1.075 2.525 1.245 ;
+                RECT 2.835 0.995 3.005 1.325 ;
+                RECT 3.315 0.995 3.485 1.325 ;
+                RECT 2.355 1.075 3.005 1.245 ;
+                RECT 2.835 1.075 3.485 1.245 ;
         END
     END A
     PIN SLEEP
@@ -30,7 +30,7 @@ MACRO gatelabs__lsiso_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 6.675 4.085 6.845 4.415 ;
+                RECT 7.635 4.085 7.805 4.415 ;
         END
     END SLEEP
     PIN VDDL
@@ -38,11 +38,11 @@ MACRO gatelabs__lsiso_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT 1.815 1.305 3.005 4.135 ;
+                RECT 2.775 1.305 3.965 4.135 ;
             LAYER met2 ;
-                RECT 0.000 3.840 7.820 4.320 ;
-                RECT 2.070 1.970 2.330 4.080 ;
-                RECT 2.070 3.100 2.330 4.080 ;
+                RECT 0.000 3.840 8.740 4.320 ;
+                RECT 3.030 1.970 3.290 4.080 ;
+                RECT 3.030 3.100 3.290 4.080 ;
         END
     END VDDL
     PIN VGND
@@ -51,8 +51,8 @@ MACRO gatelabs__lsiso_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 7.820 0.240 ;
-                RECT 0.000 5.200 7.820 5.680 ;
+                RECT 0.000 -0.240 8.740 0.240 ;
+                RECT 0.000 5.200 8.740 5.680 ;
         END
     END VGND
     PIN VNB
@@ -60,8 +60,8 @@ MACRO gatelabs__lsiso_1
         USE GROUND ;
         PORT
             LAYER pwell ;
-                RECT 0.000 0.000 7.820 1.015 ;
-                RECT 0.000 4.425 7.820 5.440 ;
+                RECT 0.000 0.000 8.740 1.015 ;
+                RECT 0.000 4.425 8.740 5.440 ;
         END
     END VNB
     PIN VPWR
@@ -70,7 +70,7 @@ MACRO gatelabs__lsiso_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 7.820 2.960 ;
+                RECT 0.000 2.480 8.740 2.960 ;
         END
     END VPWR
     PIN X
@@ -78,126 +78,129 @@ MACRO gatelabs__lsiso_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 7.395 2.975 7.565 3.645 ;
-                RECT 6.915 4.855 7.085 5.185 ;
-                RECT 6.915 3.145 7.565 3.315 ;
-                RECT 6.915 4.845 7.085 5.185 ;
-                RECT 6.915 3.145 7.085 3.315 ;
-                RECT 6.915 4.845 7.085 5.015 ;
+                RECT 8.355 2.975 8.525 3.645 ;
+                RECT 7.875 4.855 8.045 5.185 ;
+                RECT 7.875 3.145 8.525 3.315 ;
+                RECT 7.875 4.845 8.045 5.185 ;
+                RECT 7.875 3.145 8.045 3.315 ;
+                RECT 7.875 4.845 8.045 5.015 ;
             LAYER met1 ;
-                RECT 5.730 3.160 7.070 3.300 ;
-                RECT 5.730 3.160 5.870 5.000 ;
-                RECT 5.730 4.860 7.070 5.000 ;
-                RECT 6.855 3.115 7.145 3.345 ;
-                RECT 6.855 4.815 7.145 5.045 ;
+                RECT 6.690 3.160 8.030 3.300 ;
+                RECT 6.690 3.160 6.830 5.000 ;
+                RECT 6.690 4.860 8.030 5.000 ;
+                RECT 7.815 3.115 8.105 3.345 ;
+                RECT 7.815 4.815 8.105 5.045 ;
         END
     END X
     OBS
         LAYER li1 ;
-            RECT 0.195 0.255 0.365 0.585 ;
-            RECT 0.675 0.255 0.845 0.585 ;
             RECT 1.155 0.255 1.325 0.585 ;
             RECT 1.635 0.255 1.805 0.585 ;
             RECT 2.115 0.255 2.285 0.585 ;
             RECT 2.595 0.255 2.765 0.585 ;
-            RECT 2.115 1.795 2.285 2.465 ;
-            RECT 2.595 1.795 2.765 2.465 ;
-            RECT 0.435 0.995 0.605 1.325 ;
-            RECT 0.915 0.995 1.085 1.325 ;
-            RECT 4.515 2.975 4.685 3.305 ;
-            RECT 4.995 2.975 5.165 3.305 ;
+            RECT 3.075 0.255 3.245 0.585 ;
+            RECT 3.555 0.255 3.725 0.585 ;
+            RECT 3.075 1.795 3.245 2.465 ;
+            RECT 3.555 1.795 3.725 2.465 ;
+            RECT 1.395 0.995 1.565 1.325 ;
+            RECT 1.875 0.995 2.045 1.325 ;
             RECT 5.475 2.975 5.645 3.305 ;
-            RECT 6.435 2.975 6.605 3.645 ;
-            RECT 6.435 4.855 6.605 5.185 ;
+            RECT 5.955 2.975 6.125 3.305 ;
+            RECT 6.435 2.975 6.605 3.305 ;
+            RECT 7.395 2.975 7.565 3.645 ;
             RECT 7.395 4.855 7.565 5.185 ;
-            RECT 4.755 4.085 4.925 4.415 ;
-            RECT 5.235 4.085 5.405 4.415 ;
-            RECT 7.155 4.085 7.325 4.415 ;
-            RECT 2.115 3.095 2.285 3.425 ;
-            RECT 6.915 2.015 7.085 2.345 ;
-            RECT 0.000 -0.085 7.820 0.085 ;
-            RECT 0.000 5.355 7.820 5.525 ;
-            RECT 4.995 2.635 5.165 3.305 ;
-            RECT 6.435 2.635 6.605 3.645 ;
-            RECT 6.915 2.015 7.085 2.805 ;
-            RECT 0.675 0.255 0.845 0.765 ;
-            RECT 0.675 2.125 0.845 2.805 ;
-            RECT 0.675 2.635 4.685 2.805 ;
-            RECT 4.515 2.635 4.685 3.145 ;
-            RECT 4.515 2.975 4.685 3.825 ;
-            RECT 4.515 3.655 5.405 3.825 ;
-            RECT 5.235 3.655 5.405 4.335 ;
-            RECT 0.675 0.595 0.845 0.765 ;
-            RECT 0.675 2.125 0.845 2.295 ;
+            RECT 8.355 4.855 8.525 5.185 ;
+            RECT 5.715 4.085 5.885 4.415 ;
+            RECT 6.195 4.085 6.365 4.415 ;
+            RECT 8.115 4.085 8.285 4.415 ;
+            RECT 3.075 3.095 3.245 3.425 ;
+            RECT 0.675 2.015 0.845 2.345 ;
+            RECT 7.875 2.015 8.045 2.345 ;
+            RECT 0.000 -0.085 8.740 0.085 ;
+            RECT 0.000 5.355 8.740 5.525 ;
+            RECT 5.955 2.635 6.125 3.305 ;
+            RECT 7.395 2.635 7.565 3.645 ;
+            RECT 0.675 2.015 0.845 2.805 ;
+            RECT 7.875 2.015 8.045 2.805 ;
             RECT 1.635 0.255 1.805 0.765 ;
-            RECT 5.475 2.125 5.645 3.145 ;
-            RECT 5.475 2.975 5.885 3.145 ;
-            RECT 5.715 2.975 5.885 4.845 ;
-            RECT 4.755 4.675 5.885 4.845 ;
-            RECT 4.755 4.165 4.925 4.845 ;
-            RECT 5.715 3.825 6.365 3.995 ;
+            RECT 1.635 2.125 1.805 2.805 ;
+            RECT 1.635 2.635 5.645 2.805 ;
+            RECT 5.475 2.635 5.645 3.145 ;
+            RECT 5.475 2.975 5.645 3.825 ;
+            RECT 5.475 3.655 6.365 3.825 ;
+            RECT 6.195 3.655 6.365 4.335 ;
             RECT 1.635 0.595 1.805 0.765 ;
-            RECT 5.475 2.125 5.645 2.295 ;
-            RECT 6.195 3.825 6.365 3.995 ;
-            RECT 7.155 4.165 7.325 4.335 ;
-            RECT 2.595 0.255 3.005 0.425 ;
-            RECT 2.835 0.255 3.005 2.295 ;
-            RECT 2.595 2.125 3.005 2.295 ;
-            RECT 2.595 1.615 3.005 1.785 ;
-            RECT 0.915 1.615 1.325 1.785 ;
-            RECT 0.915 1.075 1.085 1.785 ;
-            RECT 0.435 1.075 1.085 1.245 ;
-            RECT 2.595 1.615 2.765 1.785 ;
-            RECT 1.155 1.615 1.325 1.785 ;
-            RECT 0.195 -0.085 0.365 0.425 ;
-            RECT 0.195 -0.085 1.325 0.085 ;
+            RECT 1.635 2.125 1.805 2.295 ;
+            RECT 2.595 0.255 2.765 0.765 ;
+            RECT 6.435 2.125 6.605 3.145 ;
+            RECT 6.435 2.975 6.845 3.145 ;
+            RECT 6.675 2.975 6.845 4.845 ;
+            RECT 5.715 4.675 6.845 4.845 ;
+            RECT 5.715 4.165 5.885 4.845 ;
+            RECT 6.675 3.825 7.325 3.995 ;
+            RECT 2.595 0.595 2.765 0.765 ;
+            RECT 6.435 2.125 6.605 2.295 ;
+            RECT 7.155 3.825 7.325 3.995 ;
+            RECT 8.115 4.165 8.285 4.335 ;
+            RECT 3.555 0.255 3.965 0.425 ;
+            RECT 3.795 0.255 3.965 2.295 ;
+            RECT 3.555 2.125 3.965 2.295 ;
+            RECT 3.555 1.615 3.965 1.785 ;
+            RECT 1.875 1.615 2.285 1.785 ;
+            RECT 1.875 1.075 2.045 1.785 ;
+            RECT 1.395 1.075 2.045 1.245 ;
+            RECT 3.555 1.615 3.725 1.785 ;
+            RECT 2.115 1.615 2.285 1.785 ;
             RECT 1.155 -0.085 1.325 0.425 ;
             RECT 1.155 -0.085 2.285 0.085 ;
             RECT 2.115 -0.085 2.285 0.425 ;
-            RECT 0.195 0.255 0.365 0.765 ;
-            RECT 0.195 2.125 0.365 5.185 ;
-            RECT 0.195 5.015 6.605 5.185 ;
-            RECT 6.435 5.015 6.605 5.525 ;
-            RECT 6.435 5.355 7.565 5.525 ;
+            RECT 2.115 -0.085 3.245 0.085 ;
+            RECT 3.075 -0.085 3.245 0.425 ;
+            RECT 0.915 0.255 1.325 0.425 ;
+            RECT 0.915 0.255 1.085 1.785 ;
+            RECT 0.915 1.615 1.325 1.785 ;
+            RECT 1.155 1.615 1.325 5.185 ;
+            RECT 1.155 5.015 7.565 5.185 ;
             RECT 7.395 5.015 7.565 5.525 ;
-            RECT 0.195 0.595 0.365 0.765 ;
-            RECT 0.195 2.125 0.365 2.295 ;
-            RECT 2.765 0.255 2.835 0.585 ;
-            RECT 2.765 1.795 2.835 2.295 ;
-            RECT 2.595 1.785 2.765 1.795 ;
-            RECT 5.645 2.975 5.715 3.305 ;
-            RECT 2.765 1.785 2.835 1.795 ;
+            RECT 7.395 5.355 8.525 5.525 ;
+            RECT 8.355 5.015 8.525 5.525 ;
+            RECT 1.085 0.255 1.155 0.585 ;
+            RECT 3.725 0.255 3.795 0.585 ;
+            RECT 3.725 1.795 3.795 2.295 ;
+            RECT 3.555 1.785 3.725 1.795 ;
+            RECT 6.605 2.975 6.675 3.305 ;
+            RECT 3.725 1.785 3.795 1.795 ;
         LAYER met1 ;
-            RECT 2.040 1.970 2.360 2.290 ;
-            RECT 2.040 3.100 2.360 3.420 ;
-            RECT 0.690 0.610 0.830 2.280 ;
-            RECT 0.645 0.535 0.875 0.825 ;
-            RECT 0.615 2.095 0.905 2.325 ;
-            RECT 1.650 0.610 5.630 0.750 ;
-            RECT 5.490 0.610 5.630 2.280 ;
-            RECT 6.210 3.840 7.310 3.980 ;
-            RECT 7.170 3.840 7.310 4.320 ;
-            RECT 1.575 0.565 1.865 0.795 ;
-            RECT 5.415 2.095 5.705 2.325 ;
-            RECT 6.135 3.795 6.425 4.025 ;
-            RECT 7.125 4.105 7.355 4.395 ;
-            RECT 1.170 1.630 2.750 1.770 ;
-            RECT 2.535 1.585 2.825 1.815 ;
-            RECT 1.095 1.585 1.385 1.815 ;
-            RECT 7.125 3.980 7.310 4.105 ;
+            RECT 3.000 1.970 3.320 2.290 ;
+            RECT 3.000 3.100 3.320 3.420 ;
+            RECT 1.650 0.610 1.790 2.280 ;
+            RECT 1.605 0.535 1.835 0.825 ;
+            RECT 1.575 2.095 1.865 2.325 ;
+            RECT 2.610 0.610 6.590 0.750 ;
+            RECT 6.450 0.610 6.590 2.280 ;
+            RECT 7.170 3.840 8.270 3.980 ;
+            RECT 8.130 3.840 8.270 4.320 ;
+            RECT 2.535 0.565 2.825 0.795 ;
+            RECT 6.375 2.095 6.665 2.325 ;
+            RECT 7.095 3.795 7.385 4.025 ;
+            RECT 8.085 4.105 8.315 4.395 ;
+            RECT 2.130 1.630 3.710 1.770 ;
+            RECT 3.495 1.585 3.785 1.815 ;
+            RECT 2.055 1.585 2.345 1.815 ;
+            RECT 8.085 3.980 8.270 4.105 ;
         LAYER mcon ;
-            RECT 2.115 2.045 2.285 2.215 ;
-            RECT 2.115 3.175 2.285 3.345 ;
-            RECT 0.675 0.595 0.845 0.765 ;
-            RECT 0.675 2.125 0.845 2.295 ;
+            RECT 3.075 2.045 3.245 2.215 ;
+            RECT 3.075 3.175 3.245 3.345 ;
             RECT 1.635 0.595 1.805 0.765 ;
-            RECT 5.475 2.125 5.645 2.295 ;
-            RECT 6.195 3.825 6.365 3.995 ;
-            RECT 7.155 4.165 7.325 4.335 ;
-            RECT 2.595 1.615 2.765 1.785 ;
-            RECT 1.155 1.615 1.325 1.785 ;
-            RECT 6.915 3.145 7.085 3.315 ;
-            RECT 6.915 4.845 7.085 5.015 ;
+            RECT 1.635 2.125 1.805 2.295 ;
+            RECT 2.595 0.595 2.765 0.765 ;
+            RECT 6.435 2.125 6.605 2.295 ;
+            RECT 7.155 3.825 7.325 3.995 ;
+            RECT 8.115 4.165 8.285 4.335 ;
+            RECT 3.555 1.615 3.725 1.785 ;
+            RECT 2.115 1.615 2.285 1.785 ;
+            RECT 7.875 3.145 8.045 3.315 ;
+            RECT 7.875 4.845 8.045 5.015 ;
     END
 END gatelabs__lsiso_1
 END LIBRARY

@@ -8,8 +8,8 @@
 cell gatelabs__lsup_1
 template double
 pins A:in X:out
-strip n w=0.65 : VGND AB Q AB VGND A QB A VGND A AB
-strip p w=1.00 : . . . . . . . . VDDL A AB
-strip p w=0.42 row=1 : . . . . . . . . . . . . . . . . . . Q QB VPWR Q QB
-strip p w=0.84 row=1 : . . . . . . . . . . . . . . . . . . . . . . . . . . VPWR QB X
-strip n w=0.65 row=1 : . . . . . . . . . . . . . . . . . . . . . . . . . . VGND QB X
+strip n w=0.65 : . . . . VGND AB Q AB VGND A QB A VGND A AB
+strip p w=1.00 : . . . . . . . . . . . . VDDL A AB
+strip p w=0.42 row=1 : . . . . . . . . . . . . . . . . . . . . . . Q QB VPWR Q QB
+strip p w=0.84 row=1 : . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . VPWR QB X
+strip n w=0.65 row=1 : . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . VGND QB X
