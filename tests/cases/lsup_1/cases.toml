@@ -1,7 +1,7 @@
 # Grader cases of lab lsup_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
 #
 # Reference geometry (built from cells/lsup_1, double height 5.44 um): the VDDL inverter
-# pfet's source contact is at x 2.20 in row 0's p zone, where its via drop from the met2
+# pfet's source contact is at x 3.16 in row 0's p zone, where its via drop from the met2
 # VDDL strip lands (via at y 2.13); the VDDL well tap is above it in row 1 (via at y 3.26).
 
 [[case]]
@@ -16,7 +16,7 @@ passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "si
 [[case]]
 name = "vddl_via_cut"
 made = "edit"
-edits = [{ op = "remove", layer = [68, 44], box = [2.15, 2.08, 2.25, 2.18] }]
+edits = [{ op = "remove", layer = [68, 44], box = [3.11, 2.08, 3.21, 2.18] }]
 fails = ["lvs", "contention"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "sim"]
 reason = { check = "lvs", contains = "Netlists do not match" }
