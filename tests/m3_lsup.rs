@@ -87,7 +87,7 @@ fn lsup_1_flips_with_full_swing_everywhere_and_narrow_input_nfets_do_not() {
     std::fs::create_dir_all(&dir).unwrap();
     let src = root().join("cells/lsup_1");
     let sym = std::fs::read_to_string(src.join("lsup_1.sym")).unwrap();
-    let narrowed = sym.replace("strip n w=0.65 : VGND AB Q", "strip n w=0.42 : VGND AB Q");
+    let narrowed = sym.replace("strip n w=0.65 : . . . . VGND AB Q", "strip n w=0.42 : . . . . VGND AB Q");
     assert_ne!(narrowed, sym, "the damage must change the source");
     std::fs::write(dir.join("lsup_1.sym"), narrowed).unwrap();
     std::fs::copy(src.join("lsup_1.route"), dir.join("lsup_1.route")).unwrap();
