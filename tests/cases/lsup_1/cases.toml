@@ -10,15 +10,14 @@ submission = "../../../cells/lsup_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
 
 # The via joining the VDDL strip to the inverter pfet's source is gone: LVS finds the
-# floating source net. The two-corner simulation still passes: in the models the source
-# diffusion leaks up to the VDDL well and holds enough charge for the short 2 ns vectors.
-# The contention sweep's longer holds drain it and X stops flipping.
+# floating source net, and with no supply the inverter never pulls AB up after A=1, so
+# X stays high where it should fall (sim) and the contention sweep never flips.
 [[case]]
 name = "vddl_via_cut"
 made = "edit"
 edits = [{ op = "remove", layer = [68, 44], box = [3.11, 2.08, 3.21, 2.18] }]
-fails = ["lvs", "contention"]
-passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "sim"]
+fails = ["lvs", "sim", "contention"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
 # Input nfets narrowed (see weak_pulldown/lsup_1.sym): DRC-clean and wired like the
