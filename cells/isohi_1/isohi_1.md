@@ -28,3 +28,12 @@ Leakage (average over input states): 0.0106 nW at tt_027C_1v80, 0.0441 nW at ss_
 | SLEEP->X | ss_125C_1v60 | 0.252 / 0.328 | 0.181 / 0.146 | 0.0171 / -0.0023 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80 | 0.189 / 0.242 | 0.135 / 0.088 |
+| A->X | `!SLEEP` | positive_unate | ss_125C_1v60 | 0.267 / 0.357 | 0.182 / 0.146 |
+| SLEEP->X | `!A` | positive_unate | tt_027C_1v80 | 0.178 / 0.225 | 0.134 / 0.088 |
+| SLEEP->X | `!A` | positive_unate | ss_125C_1v60 | 0.252 / 0.328 | 0.181 / 0.146 |

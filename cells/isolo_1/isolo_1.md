@@ -28,3 +28,12 @@ Leakage (average over input states): 0.0112 nW at tt_027C_1v80, 0.0469 nW at ss_
 | SLEEP->X | ss_125C_1v60 | 0.344 / 0.160 | 0.388 / 0.131 | 0.0176 / -0.0121 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80 | 0.299 / 0.181 | 0.279 / 0.084 |
+| A->X | `!SLEEP` | positive_unate | ss_125C_1v60 | 0.428 / 0.258 | 0.387 / 0.144 |
+| SLEEP->X | `A` | negative_unate | tt_027C_1v80 | 0.259 / 0.109 | 0.279 / 0.081 |
+| SLEEP->X | `A` | negative_unate | ss_125C_1v60 | 0.344 / 0.160 | 0.388 / 0.131 |

@@ -7,7 +7,7 @@ Level down-shifter, X = A (A in the VPWR domain, X in the VDDL domain).
 **Function** (read from `lsdn_1.v` by simulating every input vector):
 `X = A`.
 
-**Size**: 5.060 x 5.440 um, area 27.5264 um^2 (site gatelabs_dbl 0.46 x 5.44 um, double height: 11 sites).
+**Size**: 7.360 x 5.440 um, area 40.0384 um^2 (site gatelabs_dbl 0.46 x 5.44 um, double height: 16 sites).
 
 ![layout of gatelabs__lsdn_1](lsdn_1.png)
 
@@ -25,3 +25,10 @@ Leakage (average over input states): 0.0093 nW at tt_027C_1v80, 0.0435 nW at ss_
 | A->X | ss_125C_1v60 | 0.230 / 0.236 | 0.153 / 0.131 | 0.0168 / -0.0017 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A->X | `` | positive_unate | tt_027C_1v80 | 0.163 / 0.167 | 0.115 / 0.076 |
+| A->X | `` | positive_unate | ss_125C_1v60 | 0.230 / 0.236 | 0.153 / 0.131 |

@@ -7,13 +7,13 @@ Level up-shifter with isolation clamp, X = A & !SLEEP (A in the
 **Function** (read from `lsiso_1.v` by simulating every input vector):
 `X = A&!SLEEP`.
 
-**Size**: 7.820 x 5.440 um, area 42.5408 um^2 (site gatelabs_dbl 0.46 x 5.44 um, double height: 17 sites).
+**Size**: 8.740 x 5.440 um, area 47.5456 um^2 (site gatelabs_dbl 0.46 x 5.44 um, double height: 19 sites).
 
 ![layout of gatelabs__lsiso_1](lsiso_1.png)
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00474 | 0.00464 |
+| A | input | 0.00474 | 0.00465 |
 | SLEEP | input | 0.00220 | 0.00217 |
 | X | output | - | - |
 
@@ -22,9 +22,18 @@ Leakage (average over input states): 0.0257 nW at tt_027C_1v80, 0.1267 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.289 / 0.340 | 0.296 / 0.077 | 0.0436 / 0.0300 | - | - | - |
-| A->X | ss_125C_1v60 | 0.409 / 0.517 | 0.413 / 0.121 | 0.0350 / 0.0241 | - | - | - |
+| A->X | tt_027C_1v80 | 0.289 / 0.340 | 0.296 / 0.077 | 0.0433 / 0.0300 | - | - | - |
+| A->X | ss_125C_1v60 | 0.409 / 0.516 | 0.413 / 0.122 | 0.0347 / 0.0241 | - | - | - |
 | SLEEP->X | tt_027C_1v80 | 0.290 / 0.092 | 0.296 / 0.064 | 0.0255 / -0.0136 | - | - | - |
 | SLEEP->X | ss_125C_1v60 | 0.392 / 0.124 | 0.413 / 0.089 | 0.0205 / -0.0104 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80 | 0.289 / 0.340 | 0.296 / 0.077 |
+| A->X | `!SLEEP` | positive_unate | ss_125C_1v60 | 0.409 / 0.516 | 0.413 / 0.122 |
+| SLEEP->X | `A` | negative_unate | tt_027C_1v80 | 0.290 / 0.092 | 0.296 / 0.064 |
+| SLEEP->X | `A` | negative_unate | ss_125C_1v60 | 0.392 / 0.124 | 0.413 / 0.089 |

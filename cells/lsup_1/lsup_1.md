@@ -7,7 +7,7 @@ Level up-shifter, X = A (A in the VDDL domain, X in the VPWR domain).
 **Function** (read from `lsup_1.v` by simulating every input vector):
 `X = A`.
 
-**Size**: 7.360 x 5.440 um, area 40.0384 um^2 (site gatelabs_dbl 0.46 x 5.44 um, double height: 16 sites).
+**Size**: 8.280 x 5.440 um, area 45.0432 um^2 (site gatelabs_dbl 0.46 x 5.44 um, double height: 18 sites).
 
 ![layout of gatelabs__lsup_1](lsup_1.png)
 
@@ -21,7 +21,14 @@ Leakage (average over input states): 0.0236 nW at tt_027C_1v80, 0.1226 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.163 / 0.325 | 0.138 / 0.071 | 0.0409 / 0.0272 | - | - | - |
-| A->X | ss_125C_1v60 | 0.226 / 0.493 | 0.186 / 0.112 | 0.0327 / 0.0219 | - | - | - |
+| A->X | tt_027C_1v80 | 0.163 / 0.325 | 0.138 / 0.071 | 0.0406 / 0.0272 | - | - | - |
+| A->X | ss_125C_1v60 | 0.226 / 0.492 | 0.186 / 0.112 | 0.0325 / 0.0219 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A->X | `` | positive_unate | tt_027C_1v80 | 0.163 / 0.325 | 0.138 / 0.071 |
+| A->X | `` | positive_unate | ss_125C_1v60 | 0.226 / 0.492 | 0.186 / 0.112 |

@@ -7,7 +7,7 @@ Level up-shifter with twice the output drive, X = A (A in the VDDL domain, X in 
 **Function** (read from `lsup_2.v` by simulating every input vector):
 `X = A`.
 
-**Size**: 7.820 x 5.440 um, area 42.5408 um^2 (site gatelabs_dbl 0.46 x 5.44 um, double height: 17 sites).
+**Size**: 8.740 x 5.440 um, area 47.5456 um^2 (site gatelabs_dbl 0.46 x 5.44 um, double height: 19 sites).
 
 ![layout of gatelabs__lsup_2](lsup_2.png)
 
@@ -21,7 +21,14 @@ Leakage (average over input states): 0.0283 nW at tt_027C_1v80, 0.1275 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.125 / 0.342 | 0.074 / 0.059 | 0.0463 / 0.0334 | - | - | - |
-| A->X | ss_125C_1v60 | 0.173 / 0.521 | 0.102 / 0.093 | 0.0372 / 0.0267 | - | - | - |
+| A->X | tt_027C_1v80 | 0.125 / 0.342 | 0.074 / 0.059 | 0.0460 / 0.0334 | - | - | - |
+| A->X | ss_125C_1v60 | 0.173 / 0.521 | 0.102 / 0.093 | 0.0369 / 0.0267 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
+
+**State-dependent arcs** (Liberty `when`/`sdf_cond`; the arcs above are the worst case over these, and the library keeps them as the default arcs). Timing sense measured: the output's level before and after each input edge in each side state. Same point; rise / fall in ns.
+
+| Arc | When | Sense | Corner | Delay | Transition |
+|---|---|---|---|---|---|
+| A->X | `` | positive_unate | tt_027C_1v80 | 0.125 / 0.342 | 0.074 / 0.059 |
+| A->X | `` | positive_unate | ss_125C_1v60 | 0.173 / 0.521 | 0.102 / 0.093 |
