@@ -127,7 +127,7 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         let p_li_bottom = pad_y + pad_half_h + r.li_space;
         // Beside a split column the contacts clear its lower and upper gate contacts.
         let beside_split = |k: usize| strips.iter().any(|s| [k.checked_sub(1), Some(k)].into_iter().flatten().any(|g| s.split.get(g) == Some(&true)));
-        let (split_n_li_top, split_p_li_bottom) = (pad_lo - pad_half_h - r.li_space, pad_hi + pad_half_h + r.li_space);
+        let (split_n_li_top, split_p_li_bottom) = (pad_lo - pad_half_h - r.li_space, pad_hi_p + pad_half_h + r.li_space);
 
         for strip in &strips {
             let is_n = strip.device.is_n();
@@ -189,7 +189,7 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         // Gates: one poly line per gate column, from the strips it crosses to its contact.
         // A split column (`/net`) has an n poly with its contact as low as the n strip
         // allows and a p poly with its contact as high as the p strip allows.
-        let split_pads = (pad_lo, pad_hi);
+        let split_pads = (pad_lo, pad_hi_p);
         let mut split_npc: Vec<Rect> = Vec::new();
         let gate_columns = strips.iter().map(|s| s.gates.len()).max().unwrap_or(0);
         for g in 0..gate_columns {
