@@ -651,7 +651,16 @@ fn every_library_reads_back_in_liberty_db_with_the_kits_structure() {
         assert_eq!(thresholds(&ours), thresholds(&kit), "{name}: thresholds");
         let mut state_arcs = 0;
         for cell in ours.cell.iter() {
-            assert_eq!(pg(cell), pg(kit_cell), "{name} {}: pg_pins", cell.name);
+            // A cell with a VDDL supply (docs/m3.md) adds it as a second primary power and,
+            // with its VPWR wells tapped inside the cell, has no VPB body pin.
+            let mut want = pg(kit_cell);
+            let have = pg(cell);
+            if have.iter().any(|p| p.starts_with("VDDL ")) {
+                want.retain(|p| !p.starts_with("VPB ") || have.iter().any(|h| h.starts_with("VPB ")));
+                want.push("VDDL PrimaryPower VDDL".to_string());
+                want.sort();
+            }
+            assert_eq!(have, want, "{name} {}: pg_pins", cell.name);
             for pin in cell.pin.iter() {
                 let input = pin.timing.is_empty() && pin.max_capacitance.is_none();
                 let have = present(pin);

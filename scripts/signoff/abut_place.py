@@ -6,7 +6,7 @@ A band is as many rows high as its tallest cell; a cell one row high is repeated
 every row of its band (flipped on odd rows), a taller one spans the band and must start
 on an unflipped (even) row.
 
-usage: abut_place.py KIT_GDS PLAN_JSON OUT_GDS
+usage: abut_place.py KIT_GDS PLAN_JSON_FILE OUT_GDS
 PLAN_JSON: {"top": name, "cells": [[gds, top], ...] (our cells; any other name is a kit
             cell), "bands": [[{"cell": name, "mirror": bool}, ...], ...]}
 prints: SIGNOFF_RESULT {"top", "rows", "instances", "width_um", "height_um",
@@ -22,9 +22,10 @@ from cellframe import KIT_ROW_HEIGHT, copy_into, emit, fail, load_top, require_f
 
 def main():
     if len(sys.argv) != 4:
-        fail("usage: abut_place.py KIT_GDS PLAN_JSON OUT_GDS")
-    kit_gds, plan_json, out_gds = sys.argv[1:]
-    plan = json.loads(plan_json)
+        fail("usage: abut_place.py KIT_GDS PLAN_JSON_FILE OUT_GDS")
+    kit_gds, plan_path, out_gds = sys.argv[1:]
+    with open(plan_path) as f:
+        plan = json.load(f)
     kit = db.Layout()
     try:
         kit.read(kit_gds)

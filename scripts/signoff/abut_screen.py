@@ -10,7 +10,7 @@ taller than its neighbour meets a stack of neighbours, every other one flipped, 
 Only geometry within a window of the edge takes part; an error counts when the junction
 makes it (it is not in either side alone) and it lies within reach of the edge.
 
-usage: abut_screen.py KIT_GDS SPEC_JSON
+usage: abut_screen.py KIT_GDS SPEC_JSON_FILE
 SPEC_JSON: {"layers": [{"name", "gds": [l, d], "width", "space"}] (nm),
             "row_height": nm, "cells": [[gds, top], ...], "details": path}
 prints: SIGNOFF_RESULT {"kit_cells", "profiles", "cover", "junctions", "per_cell" (with
@@ -126,10 +126,11 @@ def cover(kit, layers):
 
 def main():
     if len(sys.argv) != 3:
-        fail("usage: abut_screen.py KIT_GDS SPEC_JSON")
+        fail("usage: abut_screen.py KIT_GDS SPEC_JSON_FILE")
     start = time.time()
-    kit_gds, spec_json = sys.argv[1:]
-    spec = json.loads(spec_json)
+    kit_gds, spec_path = sys.argv[1:]
+    with open(spec_path) as f:
+        spec = json.load(f)
     layers = spec["layers"]
     for layer in layers:
         layer["reach"] = max(layer["width"], layer["space"])

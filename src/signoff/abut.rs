@@ -197,7 +197,8 @@ pub fn screen(cells: &[AbutCell], out: &Path, limit: Duration) -> Result<Screen>
         "details": dir.join("screen.json"),
     });
     let kit_gds = kit::gds();
-    let args = [kit_gds.to_str().unwrap_or_default(), &spec.to_string()];
+    let spec_path = write_json(&dir, "screen_spec.json", &spec)?;
+    let args = [kit_gds.to_str().unwrap_or_default(), spec_path.to_str().unwrap_or_default()];
     run_python("abut_screen.py", &args, &dir, limit)
 }
 
@@ -237,13 +238,22 @@ struct Placed {
     frames: BTreeMap<String, [i64; 2]>,
 }
 
+/// Writes `value` as `dir/name` for a script: a plan for many cells outgrows the
+/// command line (E2BIG with 16 cells).
+fn write_json(dir: &Path, name: &str, value: &serde_json::Value) -> Result<std::path::PathBuf> {
+    let path = dir.join(name);
+    std::fs::write(&path, value.to_string()).map_err(|e| SignoffError::tool("abutment", format!("{}: {e}", path.display())))?;
+    Ok(path)
+}
+
 /// Runs `abut_place.py` on `bands` of `cells` (and kit cells), writing `out_gds`.
 fn place_bands(cells: &[AbutCell], bands: Vec<Vec<serde_json::Value>>, top: &str, out_gds: &Path, limit: Duration) -> Result<Placed> {
     let dir = output_dir(out_gds.parent().unwrap_or(Path::new(".")))?;
     let out_gds = dir.join(out_gds.file_name().unwrap_or_default());
     let plan = serde_json::json!({"top": top, "cells": paths(cells)?, "bands": bands});
     let kit_gds = kit::gds();
-    let args = [kit_gds.to_str().unwrap_or_default(), &plan.to_string(), out_gds.to_str().unwrap_or_default()];
+    let plan_path = write_json(&dir, &format!("{top}_plan.json"), &plan)?;
+    let args = [kit_gds.to_str().unwrap_or_default(), plan_path.to_str().unwrap_or_default(), out_gds.to_str().unwrap_or_default()];
     let mut placed: Placed = run_python("abut_place.py", &args, &dir, limit)?;
     placed.layout.gds = out_gds;
     Ok(placed)
