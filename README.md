@@ -60,7 +60,7 @@ Five labs, each a reference cell in `cells/<lab>/` and a student skeleton plus l
 
 M2 labs (adders, `docs/m2.md`): `xnx8_1` (XOR-XNOR module from A and B alone), `ha_1`
 (half adder), `cplsum_1` redone as a true CPL sum with `nfet_01v8_lvt` pass devices, and
-the full adders `fa16_1` (15-device DCVSL-CPL-TG hybrid), `fa28_1` (28-transistor mirror
+the full adders `fa28_1` (28-transistor mirror
 adder) and `fa28_2` (the same at x2 drive).
 
 A submission is a completed `<lab>.sym` + `<lab>.route`, or a `.mag`/`.gds` drawn in Magic

@@ -17,7 +17,7 @@ checked at ss -40 C.
 | xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.36 / 0.51 (A->XN rise / B->X rise; were 0.35 / 0.92) | full at both corners |
 | ha_1 | 12 | 11 | <= 10 (missed, see below) | 0.35 / 0.51 (A->SUM fall; were 0.42 / 1.15) | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
-| fa16_1 | 15 | 14 | <= 16 | not characterized yet | full at both corners (grader sim) |
+| fa16_1 | 15 | 14 | <= 16 | withdrawn to `wip/fa16_1`: does not switch in the window at ss -40 C / ss 27 C (wip/README.md) | full at tt 27 C and ss 125 C (grader sim) |
 | fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 | not characterized yet | full at both corners (grader sim) |
 | fa28_2 | 28 (both inverters in two fingers) | 18 | <= 18 | not characterized yet | full at both corners (grader sim) |
 
