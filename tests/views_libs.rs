@@ -578,7 +578,8 @@ fn one_state_dependent_arc_per_cell_resimulated_at_ss_n40c_and_a_halved_one_fail
     for cell in &f.cells {
         let spec = cell.spec();
         let Some((input, output, state)) = first_state_arc(&library, &spec.name) else {
-            assert!(!cell.view.logic.is_plain(), "{} has plain logic but no state arc in {}", spec.name, library.display());
+            // A one-input cell (a level shifter's A -> X) has no side state to depend on.
+            assert!(!cell.view.logic.is_plain() || spec.inputs.len() < 2, "{} has plain logic but no state arc in {}", spec.name, library.display());
             continue;
         };
         let work = f.build.join("check_ss_n40");
