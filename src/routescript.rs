@@ -14,10 +14,21 @@
 //! ```
 use crate::layout::{Layout, Rect, Shape};
 use crate::route::{self, Costs, Grid, NetSpec, Node, Problem, RLayer, RouterKind, ShapeLayer, WireRules};
-use crate::symbolic::SourceError;
+use crate::symbolic::{one_of, SourceError};
 use crate::tech::Layer;
 use std::collections::BTreeMap;
 use std::path::Path;
+
+/// The words of the script, each documented in docs/format.md (a test keeps the doc
+/// complete): the parser reads them from these lists.
+pub const STATEMENTS: [&str; 6] = ["router", "order", "cost", "net", "block", "fixed"];
+pub const ROUTERS: [(&str, RouterKind); 3] = [("negotiated", RouterKind::Negotiated), ("maze", RouterKind::Maze), ("track", RouterKind::Track)];
+pub const COST_KNOBS: [&str; 6] = ["length", "bend", "via", "met1", "share", "growth"];
+/// Knobs that price the negotiation among all nets: `cost` line only.
+pub const GLOBAL_KNOBS: [&str; 2] = ["share", "growth"];
+pub const LAYERS: [(&str, Layer); 2] = [("li1", Layer::Li1), ("met1", Layer::Met1)];
+/// The one `net` option that is not a cost knob.
+pub const NET_ROUTER_OPTION: &str = "router";
 
 /// A reserved via landing: the pin, and the first of its terminals to try it on.
 type Landing = (String, usize);
@@ -40,12 +51,11 @@ pub struct RouteScript {
 }
 
 fn parse_router(s: &str) -> Result<RouterKind, String> {
-    match s {
-        "maze" => Ok(RouterKind::Maze),
-        "track" => Ok(RouterKind::Track),
-        "negotiated" => Ok(RouterKind::Negotiated),
-        _ => Err(format!("expected router `negotiated`, `maze` or `track`, found `{s}`")),
-    }
+    ROUTERS
+        .iter()
+        .find(|(name, _)| *name == s)
+        .map(|&(_, kind)| kind)
+        .ok_or_else(|| format!("expected router {}, found `{s}`", one_of(ROUTERS.map(|(name, _)| name))))
 }
 
 fn parse_costs<'a>(base: Costs, words: impl Iterator<Item = &'a str>) -> Result<Costs, String> {
@@ -61,18 +71,18 @@ fn parse_costs<'a>(base: Costs, words: impl Iterator<Item = &'a str>) -> Result<
             "share" => c.share = n,
             "growth" if n > 100 => c.growth = n,
             "growth" => return Err(format!("expected `growth` above 100 (percent per round), found `{v}`")),
-            _ => return Err(format!("expected a cost `length`, `bend`, `via`, `met1`, `share` or `growth`, found `{k}`")),
+            _ => return Err(format!("expected a cost {}, found `{k}`", one_of(COST_KNOBS))),
         }
     }
     Ok(c)
 }
 
 fn parse_layer(s: &str) -> Result<Layer, String> {
-    match s {
-        "li1" => Ok(Layer::Li1),
-        "met1" => Ok(Layer::Met1),
-        _ => Err(format!("expected layer `li1` or `met1`, found `{s}`")),
-    }
+    LAYERS
+        .iter()
+        .find(|(name, _)| *name == s)
+        .map(|&(_, layer)| layer)
+        .ok_or_else(|| format!("expected layer {}, found `{s}`", one_of(LAYERS.map(|(name, _)| name))))
 }
 
 fn parse_rect(words: &[&str]) -> Result<Rect, String> {
@@ -105,6 +115,9 @@ pub fn parse(text: &str, file: &Path) -> Result<RouteScript, SourceError> {
             continue;
         }
         let words: Vec<&str> = content.split_whitespace().collect();
+        if !STATEMENTS.contains(&words[0]) {
+            return Err(err(format!("expected {}, found `{}`", one_of(STATEMENTS), words[0])));
+        }
         match words[0] {
             "router" => s.default_router = Some(parse_router(words.get(1).copied().unwrap_or("")).map_err(err)?),
             "order" => {
@@ -122,8 +135,8 @@ pub fn parse(text: &str, file: &Path) -> Result<RouteScript, SourceError> {
                 let mut cost_words = Vec::new();
                 for kv in &words[2..] {
                     match kv.split_once('=') {
-                        Some(("router", v)) => router = Some(parse_router(v).map_err(err)?),
-                        Some((k @ ("share" | "growth"), _)) => {
+                        Some((NET_ROUTER_OPTION, v)) => router = Some(parse_router(v).map_err(err)?),
+                        Some((k, _)) if GLOBAL_KNOBS.contains(&k) => {
                             return Err(err(format!("`{k}` prices a negotiation among all nets: set it on the `cost` line")))
                         }
                         _ => cost_words.push(*kv),
@@ -141,7 +154,7 @@ pub fn parse(text: &str, file: &Path) -> Result<RouteScript, SourceError> {
                 let net = words.get(2).ok_or_else(|| err("expected a net name after the layer".into()))?.to_string();
                 s.fixed.push((layer, net, parse_rect(&words.get(3..).unwrap_or(&[])).map_err(err)?));
             }
-            other => return Err(err(format!("expected `router`, `order`, `cost`, `net`, `block` or `fixed`, found `{other}`"))),
+            _ => unreachable!("every word of STATEMENTS has its arm"),
         }
     }
     Ok(s)
@@ -372,6 +385,24 @@ mod tests {
         assert_eq!(s.per_net["A"].1.unwrap().via, 50);
         assert_eq!(s.blockages[0].1, Rect::new(500, 1000, 800, 1200));
         assert_eq!(s.fixed[0].1, "A");
+    }
+
+    #[test]
+    fn every_listed_word_is_read_in_its_place() {
+        for (word, kind) in ROUTERS {
+            assert_eq!(parse(&format!("router {word}\nnet A {NET_ROUTER_OPTION}={word}\n"), Path::new("v.route")).unwrap().per_net["A"].0, Some(kind));
+        }
+        for knob in COST_KNOBS {
+            assert!(parse(&format!("cost {knob}=150\n"), Path::new("v.route")).is_ok(), "{knob}");
+        }
+        for (word, layer) in LAYERS {
+            let s = parse(&format!("block {word} 0 0 1 1\nfixed {word} A 0 0 1 1\n"), Path::new("v.route")).unwrap();
+            assert_eq!((s.blockages[0].0, s.fixed[0].0), (layer, layer));
+        }
+        let every: String = STATEMENTS.iter().map(|w| format!("{w} x\n")).collect();
+        let e = parse(&every, Path::new("v.route")).unwrap_err();
+        assert!(!e.message.starts_with("expected `router`"), "{e}");
+        assert!(parse("wire A\n", Path::new("v.route")).unwrap_err().message.contains(&one_of(STATEMENTS)));
     }
 
     #[test]

@@ -30,6 +30,24 @@ use crate::tech::Device;
 use std::fmt;
 use std::path::{Path, PathBuf};
 
+/// The words of the format, each documented in docs/format.md (a test keeps the doc
+/// complete): the parser reads them from these lists.
+pub const STATEMENTS: [&str; 4] = ["cell", "template", "pins", "strip"];
+pub const TEMPLATES: [&str; 2] = ["unithd", "double"];
+pub const PIN_DIRECTIONS: [(&str, PinDirection); 3] = [("in", PinDirection::Input), ("out", PinDirection::Output), ("inout", PinDirection::Inout)];
+pub const STRIP_KINDS: [(&str, Device); 3] = [("n", Device::Nfet), ("p", Device::PfetHvt), ("n.lvt", Device::NfetLvt)];
+pub const STRIP_KEYS: [&str; 3] = ["w", "l", "row"];
+
+/// `words` as "`a`, `b` or `c`", for error messages.
+pub fn one_of<S: AsRef<str>>(words: impl IntoIterator<Item = S>) -> String {
+    let quoted: Vec<String> = words.into_iter().map(|w| format!("`{}`", w.as_ref())).collect();
+    match quoted.split_last() {
+        Some((last, [])) => last.clone(),
+        Some((last, rest)) => format!("{} or {last}", rest.join(", ")),
+        None => String::new(),
+    }
+}
+
 /// A parse error that names the file, the line and what was expected.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct SourceError {
@@ -239,6 +257,9 @@ pub fn parse(text: &str, file: &Path) -> Result<SymbolicCell, SourceError> {
         }
         let mut words = content.split_whitespace();
         let keyword = words.next().unwrap_or_default();
+        if !STATEMENTS.contains(&keyword) {
+            return Err(err(line, format!("expected {}, found `{keyword}`", one_of(STATEMENTS))));
+        }
         match keyword {
             "cell" => {
                 let n = words.next().ok_or_else(|| err(line, "expected a cell name after `cell`".into()))?;
@@ -249,8 +270,8 @@ pub fn parse(text: &str, file: &Path) -> Result<SymbolicCell, SourceError> {
             }
             "template" => {
                 let t = words.next().unwrap_or_default();
-                if t != "unithd" && t != "double" {
-                    return Err(err(line, format!("expected template `unithd` or `double`, found `{t}`")));
+                if !TEMPLATES.contains(&t) {
+                    return Err(err(line, format!("expected template {}, found `{t}`", one_of(TEMPLATES))));
                 }
                 template = Some(t.to_string());
             }
@@ -260,20 +281,16 @@ pub fn parse(text: &str, file: &Path) -> Result<SymbolicCell, SourceError> {
                     if !is_net_name(p) {
                         return Err(err(line, format!("expected a pin name (letters, digits, _), found `{p}`")));
                     }
-                    directions.push(match dir {
-                        "in" => PinDirection::Input,
-                        "out" => PinDirection::Output,
-                        "inout" => PinDirection::Inout,
-                        d => return Err(err(line, format!("expected pin direction in, out or inout after `{p}:`, found `{d}`"))),
-                    });
+                    let Some(&(_, direction)) = PIN_DIRECTIONS.iter().find(|(name, _)| *name == dir) else {
+                        return Err(err(line, format!("expected pin direction {} after `{p}:`, found `{dir}`", one_of(PIN_DIRECTIONS.map(|(name, _)| name)))));
+                    };
+                    directions.push(direction);
                     pins.push(p.to_string());
                     pin_lines.push(line);
                 }
             }
             "strip" => strips.push(parse_strip(content, line).map_err(|m| err(line, m))?),
-            other => {
-                return Err(err(line, format!("expected `cell`, `template`, `pins` or `strip`, found `{other}`")))
-            }
+            _ => unreachable!("every word of STATEMENTS has its arm"),
         }
     }
     let name = name.ok_or_else(|| err(1, "expected a `cell <name>` line".into()))?;
@@ -290,11 +307,9 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
         .split_once(':')
         .ok_or("expected `strip <n|p|n.lvt> w=<um> : <tokens>` with a `:` before the tokens")?;
     let mut words = head.split_whitespace().skip(1);
-    let device = match words.next() {
-        Some("n") => Device::Nfet,
-        Some("n.lvt") => Device::NfetLvt,
-        Some("p") => Device::PfetHvt,
-        other => return Err(format!("expected strip kind `n`, `p` or `n.lvt`, found `{}`", other.unwrap_or(""))),
+    let kind = words.next().unwrap_or("");
+    let Some(&(_, device)) = STRIP_KINDS.iter().find(|(name, _)| *name == kind) else {
+        return Err(format!("expected strip kind {}, found `{kind}`", one_of(STRIP_KINDS.map(|(name, _)| name))));
     };
     let (mut w, mut l, mut row) = (None, 150, 0usize);
     for kv in words {
@@ -303,7 +318,7 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
             "w" => w = Some(um_to_nm(v).ok_or_else(|| format!("expected a width in um on the 5 nm grid, found `{v}`"))?),
             "l" => l = um_to_nm(v).ok_or_else(|| format!("expected a length in um on the 5 nm grid, found `{v}`"))?,
             "row" => row = v.parse().map_err(|_| format!("expected a row number, found `{v}`"))?,
-            _ => return Err(format!("expected `w=`, `l=` or `row=`, found `{k}=`")),
+            _ => return Err(format!("expected {}, found `{k}=`", one_of(STRIP_KEYS.map(|k| format!("{k}="))))),
         }
     }
     let w = w.ok_or("expected `w=<um>` on the strip")?;
@@ -458,6 +473,31 @@ mod tests {
         assert!(e.message.contains("5 nm grid"), "{e}");
         let e = error_of("pins A\n");
         assert!(e.message.contains("`cell <name>`"));
+    }
+
+    #[test]
+    fn every_listed_word_is_read_in_its_place() {
+        let with = |lines: &str| parse(&format!("cell gatelabs__x\n{lines}\nstrip n w=0.42 : A E Y\n"), Path::new("v.sym"));
+        for t in TEMPLATES {
+            assert_eq!(with(&format!("template {t}")).unwrap().template, t);
+        }
+        for (word, direction) in PIN_DIRECTIONS {
+            assert_eq!(with(&format!("pins A:{word}")).unwrap().directions, [direction]);
+        }
+        for (word, device) in STRIP_KINDS {
+            let c = parse(&format!("cell gatelabs__x\nstrip {word} w=0.42 : A E Y\n"), Path::new("v.sym")).unwrap();
+            assert_eq!(c.strips[0].device, device);
+        }
+        for key in STRIP_KEYS {
+            let value = match key {
+                "row" => "0",
+                "l" => "0.15",
+                _ => "0.42",
+            };
+            assert!(with(&format!("strip n w=0.42 {key}={value} : . . . . . . B F C")).is_ok(), "{key}=");
+        }
+        assert_eq!(one_of(STATEMENTS), "`cell`, `template`, `pins` or `strip`");
+        assert!(error_of("cell gatelabs__x\nwire A\n").message.contains(&one_of(STATEMENTS)));
     }
 
     #[test]
