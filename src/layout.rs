@@ -76,6 +76,10 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         _ => tech::unithd(),
     };
     let fail = |line: usize, message: String| LayoutError { file: cell.file.display().to_string(), line, message };
+    // A strip on a row the template lacks would draw nothing: refuse it.
+    if let Some(s) = cell.strips.iter().find(|s| s.row >= template.rows.len()) {
+        return Err(fail(s.line, format!("row={} is not a row of template `{}`, which has rows 0 to {}", s.row, cell.template, template.rows.len() - 1)));
+    }
     let r = RULES;
     let ncols = cell.columns();
     let last_x = grid::column_x(ncols - 1);
@@ -782,6 +786,15 @@ mod tests {
         let wide = text.replace("w=0.48", "w=0.52").replace("w=0.62", "w=0.64");
         let e = generate(&symbolic::parse(&wide, Path::new("w.sym")).unwrap()).unwrap_err();
         assert!(e.message.contains("no room for the split gate contacts at position 8"), "{e}");
+    }
+
+    #[test]
+    fn a_strip_on_a_row_the_template_lacks_is_refused() {
+        let text = "cell gatelabs__x\npins A Y\nstrip n w=0.42 : Y A VGND\nstrip p w=0.64 row=1 : Y A VPWR\n";
+        let e = generate(&symbolic::parse(text, Path::new("r.sym")).unwrap()).unwrap_err();
+        assert_eq!(e.to_string(), "r.sym:4: row=1 is not a row of template `unithd`, which has rows 0 to 0");
+        let double = text.replace("pins", "template double\npins");
+        assert!(generate(&symbolic::parse(&double, Path::new("r.sym")).unwrap()).is_ok());
     }
 
     const LVT: &str = "cell gatelabs__x\npins A G ZN\nstrip n w=0.42 : Y A VGND\nstrip n.lvt w=0.42 : . . . . . . Y G Z\nstrip n w=0.42 : . . . . . . . . . . . . ZN Z VGND\nstrip p w=0.64 : Y A VPWR . . . . . . . . . ZN Z VPWR\n";
