@@ -109,7 +109,7 @@ and what is left: `docs/m3.md`.
   directly in two rows, no fill between them (docs/signoff.md).
   `blocks/chains/`: the ripple-carry chains (`make chains`); `blocks/common/`: the ORFS and
   sign-off steps both share.
-- `docs/`: measurements (`m1.md`; `m2.md` with `m2/` from `make adders`, `m2_cells.md`,
+- `docs/`: the `.sym` and `.route` grammar with worked examples (`format.md`), measurements (`m1.md`; `m2.md` with `m2/` from `make adders`, `m2_cells.md`,
   `m2_chains.md`; `m3.md`), models and Liberty notes, benchmark reports (`bench/`).
 
 ## The template

@@ -1,19 +1,235 @@
-# Source formats
+# Source formats: `.sym` and `.route`
 
-## Router script (`<cell>.route`): routers and cost knobs
+A cell drawn from source is two text files in one folder: `<cell>.sym`, the symbolic
+source (which transistors, in which columns, on which nets), and `<cell>.route`, the
+router script (how the nets are wired). In this repository they are
+`cells/<cell>/<cell>.sym` and `.route`; a lab submission is `<lab>.sym` and `<lab>.route`
+(the lab sheets say which). `gatelabs build <folder>` reads both, draws the devices,
+rails, wells and implants, routes the nets on li1 and met1, and writes GDS, LEF and a
+Magic `.mag`.
 
-One statement per line, `#` starts a comment (full list in `src/routescript.rs`):
+Both files are read line by line. `#` starts a comment that runs to the end of the line;
+blank lines are skipped; words are separated by spaces or tabs. The first word of a line
+is its statement. A line the parser cannot read stops the build with
+`<file>:<line>: <what was expected>`.
 
-    router negotiated        # default router of every net: negotiated | maze | track
-    order Y A                # these nets first, in this order (each net at most once)
-    cost length=1 bend=100 via=1000 met1=1 share=1000 growth=150
-    net A router=maze via=500   # per-net router and path costs
-    block li1 0.50 1.00 0.80 1.20
-    fixed met1 A 0.20 1.00 1.60 1.14
+This page is the grammar. `tests/docs_format.rs` builds every example below whose block is
+marked `sym` or `route` with the real parser and generator, and checks that every word
+either parser accepts appears on this page.
 
-Without a `router` line only the nets named by `order` or `net` are wired, with the
-negotiated router. A net named twice in `order` is refused at its line. Errors give
-positions in um, as the script writes them.
+## A first example: a two-input NAND
+
+```sym
+# Y = !(A & B): two nfets in series from Y to VGND, two pfets in parallel from VPWR to Y.
+cell gatelabs__doc_nand2
+template unithd
+pins A:in B:in Y:out
+strip n w=0.65 : Y A ~M B VGND
+strip p w=0.42 : VPWR A Y B VPWR
+```
+
+```route
+router negotiated   # every net, by the negotiated router
+order Y             # Y first (the others follow by name)
+```
+
+The tokens of a strip fill the cell's columns from the left. Numbered from 1 (the
+numbers the error messages use), odd positions are diffusion-contact columns and even
+positions are gate columns:
+
+```text
+position     1     2     3     4     5
+n strip      Y     A    ~M     B     VGND
+p strip      VPWR  A     Y     B     VPWR
+```
+
+Column 2 is gate A of both strips: one poly line crosses the n and the p diffusion, and
+carries one gate contact between them. Column 4 is gate B. The n strip is a series stack:
+Y, then the nfet gated by A, the inner node M (`~`: diffusion without a contact, shared by
+the two nfets), the nfet gated by B, and VGND. The p strip is two pfets sharing the
+middle contact Y. A diffusion named `VGND` or `VPWR` is wired to its rail. The cell is as
+many 0.46 um sites wide as its columns need (here 4 sites, 1.84 um); columns sit at half
+the gate pitch (0.24 um) from 0.28 um on.
+
+This cell and the two examples further down build, route, and pass `gatelabs signoff`
+(Magic `drc(full)` and the kit's KLayout deck between taps and in an abutment array,
+netgen LVS against a hand-written netlist, the abutment screen against every kit cell).
+
+## The symbolic source (`.sym`)
+
+Four statements, in any order:
+
+| statement | arguments | meaning |
+|---|---|---|
+| `cell` | `gatelabs__<name>` | the layout and subcircuit name; required, once. Letters, digits and `_`, starting with a letter. |
+| `template` | `unithd` or `double` | the frame. Default `unithd`. |
+| `pins` | `<name>[:<direction>] ...` | signal pins; the line may repeat. |
+| `strip` | `<kind> w=<um> [l=<um>] [row=<k>] : <tokens>` | a run of devices sharing diffusion; at least one. |
+
+### `template`
+
+- `unithd`: the sky130 `unithd` frame, 2.72 um high, VGND rail (met1, 0.48 um) at the
+  bottom and VPWR at the top, n strips below the gate-contact band and p strips above it.
+  One device row: row 0.
+- `double`: the double-height frame of the domain-crossing labs (site `gatelabs_dbl`,
+  5.44 um): VGND on both outer rails, VPWR on the shared middle rail, VDDL on a met2
+  strip. Row 0 is the lower half (n strip near the bottom VGND rail, p strip below the
+  middle rail), row 1 the upper half, mirrored (p strip above the middle rail, n strip
+  near the top VGND rail). A p diffusion named `VDDL` puts its pfet in its own well
+  island on the low supply (docs/m3.md).
+
+### `pins`
+
+Each word is a pin name, optionally with its direction after a colon:
+
+| direction | LEF DIRECTION |
+|---|---|
+| `in` | INPUT (the default: `A` is `A:in`) |
+| `out` | OUTPUT |
+| `inout` | INOUT |
+
+A pin must be a net of some device (``pin `Z` is not on any device`` is reported on the
+`pins` line). The supplies are not listed: `VGND` and `VPWR` are the rails (and `VDDL` the
+met2 strip of the `double` frame); the wells are `VPB` and `VNB`. Each signal pin is
+labelled on li1 where its net has a contact.
+
+### `strip`
+
+`strip <kind> w=<um> [l=<um>] [row=<k>] : <tokens>`
+
+| kind | device |
+|---|---|
+| `n` | `sky130_fd_pr__nfet_01v8` |
+| `p` | `sky130_fd_pr__pfet_01v8_hvt` |
+| `n.lvt` | `sky130_fd_pr__nfet_01v8_lvt` (low threshold, for pass devices on a low-swing node) |
+
+| key | value | meaning |
+|---|---|---|
+| `w=` | um, 5 nm grid | drawn width of every device of the strip (at least 0.36 um for an nfet, 0.42 um for a pfet). Required. |
+| `l=` | um, 5 nm grid | gate length, default 0.15 um (the minimum). |
+| `row=` | 0, 1 | device row of the template, default 0; `row=1` only in `double`. |
+
+A width that does not fit the row is refused with the row's limit (an nfet of the
+`unithd` frame reaches 0.65 um, as the kit's do).
+
+**Tokens.** After the `:` come an odd number of tokens: diffusion, gate, diffusion, ...,
+diffusion. Token *k* sits in column *k* of the cell (counted from 1 at the left edge), so
+strips line up by position: pad a strip on the left with `.` tokens to start it further
+right.
+
+Diffusion tokens (odd positions):
+
+| token | meaning |
+|---|---|
+| `net` | diffusion with contacts, on net `net` |
+| `~net` | diffusion without a contact (the inner node of a series stack); it must sit between two gates |
+| `.` | no diffusion |
+
+Gate tokens (even positions):
+
+| token | meaning |
+|---|---|
+| `net` | a device gated by `net`, as wide as the strip's `w=` |
+| `net@<um>` | a device of its own width (wider or narrower than `w=`); the diffusion steps beside it, and a contact between devices of two widths fits the narrower one |
+| `/net` | the same, in a split gate column (below) |
+| `/net@<um>` | split, with its own width |
+| `.` | no gate |
+
+Net names are letters, digits and `_`, starting with a letter. The parser checks:
+
+- a gate needs diffusion on both sides (``gate `A` at position 4 needs diffusion on both sides``);
+- two diffusion tokens with `.` between them are refused (`joined without a gate`): break a
+  strip with `. . .` (no diffusion, no gate, no diffusion) instead;
+- `~net` only between two gates.
+
+**Multi-finger devices.** Write a device of several fingers finger by finger, sharing
+diffusion: `Z A VGND A Z` is one nfet of two fingers between Z and VGND, gated by A. The
+netlist (and LVS) sees one device with the widths summed (`nf=2`).
+
+**Several strips in one row.** Strips of one kind (two n strips, say of different widths)
+may share a row if at least `. . .` (three free columns: a whole gate pitch of empty
+diffusion) separates them; an `n.lvt` strip counts as an n strip. Keep `n.lvt` off the
+cell's first gate positions: its lvtn stays inside the cell, so the first lvt gate sits at
+least 0.76 um from the side edge.
+
+**Gate columns.** An n strip and a p strip of one row that both have a gate in a column
+share that poly line and its one gate contact, so they must name the same net. To give
+the two gates of one column different nets (a transmission gate: the nfet gated by EN,
+the pfet by EN_B), mark the column split on both strips, `/EN` and `/EN_B`: the n gate
+gets its own poly and contact below the row's gate contacts, the p gate its own above.
+The two contacts need 0.54 um between the strips' contact limits, so a split column needs
+narrower devices than the library's 0.52 / 0.64 um (an n strip of 0.42 um with a p strip
+of 0.62 um fits); the error names the column and the room left.
+
+## A second example: tristate buffer (fingers, breaks, a split column, a width of its own)
+
+```sym
+# Y = A while EN = 1 (EN_B = 0), else floating. An inverter of two fingers (Z = !A), then
+# a transmission gate from Z to Y in one split column.
+cell gatelabs__doc_tbuf
+template unithd
+pins A:in EN:in EN_B:in Y:out
+strip n w=0.42 : Z A VGND A Z
+strip n w=0.42 : . . . . . . . . Z /EN Y
+strip p w=0.62 : Z A VPWR A Z . . . Z /EN_B@0.42 Y
+```
+
+```route
+router maze
+order Z Y A
+cost length=1 bend=100 via=1000 met1=1
+net EN router=track
+```
+
+```text
+position     1  2  3     4  5  6  7  8  9  10     11
+n strips     Z  A  VGND  A  Z  .  .  .  Z  /EN    Y
+p strip      Z  A  VPWR  A  Z  .  .  .  Z  /EN_B  Y
+```
+
+Positions 1-5 are the inverter, x2 (two fingers on each side, outputs Z at both ends).
+The second n strip starts at position 9 (eight `.` before it), so `. . .` (positions 6-8)
+separates it from the first. Column 10 is split: the nfet gated by EN and the pfet gated
+by EN_B, the pfet 0.42 um wide in a 0.62 um strip. LVS reads an nfet and a pfet of
+`nf=2` (0.84 and 1.24 um) and the two pass devices of 0.42 um.
+
+## A third example: a low-threshold pass device
+
+```sym
+# AB = !A, passed by an lvt nfet to Z while G = 1, and Y = !Z: Y = A while G = 1.
+cell gatelabs__doc_lvt
+template unithd
+pins A:in G:in Y:out
+strip n w=0.42 : AB A VGND
+strip n.lvt w=0.42 : . . . . . . AB G Z
+strip n w=0.42 : . . . . . . . . . . . . Y Z VGND
+strip p w=0.64 : AB A VPWR . . . . . . . . . Y Z VPWR
+```
+
+```route
+router negotiated
+```
+
+The `n.lvt` strip starts at position 7 and ends at 9; the n strips beside it keep three
+free columns (4-6 and 10-12) from it. The p strip has no gate in the lvt columns.
+
+## The router script (`.route`)
+
+One statement per line:
+
+| statement | arguments | meaning |
+|---|---|---|
+| `router` | `negotiated`, `maze` or `track` | the default router of every net of the cell |
+| `order` | `<net> ...` | these nets are routed first, in this order; the others follow by name. Each net at most once (a second time is refused at its line); every net named must be a net of the cell |
+| `cost` | `<knob>=<n> ...` | path costs for every net (whole numbers, knobs below); a later `cost` line replaces an earlier one, knobs it does not set go back to their defaults |
+| `net` | `<net> [router=<router>] [<knob>=<n> ...]` | one net's router and costs; its knobs start from the `cost` line above it (write `cost` first). `share` and `growth` are refused here |
+| `block` | `<layer> <x0> <y0> <x1> <y1>` | a rectangle (um from the cell's lower-left corner, 5 nm grid, x0 < x1, y0 < y1) no net may use on that layer |
+| `fixed` | `<layer> <net> <x0> <y0> <x1> <y1>` | a wire of `net` kept as written; the routers connect to it and keep other nets clear of it |
+
+Layers are `li1` and `met1`. Without a `router` line only the nets named by `order` or
+`net` are wired (by the negotiated router unless `net` says otherwise): a student
+skeleton routes nothing until the student says what to route. Errors give positions in
+um, as the script writes them.
 
 **Routers.** `negotiated` (the default of every lab cell) routes every net, lets nets
 share space at a price, and rips up and re-routes the nets that still share until none

@@ -18,7 +18,8 @@ so it must reach full swing (the reference reaches the rails at both corners).
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's seven devices placed (every nfet `nfet_01v8_lvt` w=0.50,
   p w=0.64, output inverter pfet 0.50, restorer pfet w=0.64, L=0.15). n: the CIN

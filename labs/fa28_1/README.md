@@ -16,7 +16,8 @@ is wrong whenever the carry matters.
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's 28 transistors placed in one n and one p diffusion run
   (n w=0.52, p w=0.64; the COUT inverter in two fingers of 0.42 um; L=0.15). n: the SUM

@@ -17,7 +17,8 @@ is wrong whenever the carry matters.
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's devices placed in one n and one p diffusion run (n
   w=0.52, p w=0.64, L=0.15): n: the SUM inverter's two fingers around SUM, the COUT

@@ -18,7 +18,8 @@ reference reaches the rails at both corners).
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's twelve devices placed (n w=0.52, p w=0.64; the SUM
   inverter n 0.52 / p 0.64, the feedback pfet 0.52; L=0.15). n: the SUM inverter and the

@@ -16,7 +16,8 @@ vectors where it matters.
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's six devices placed in row 0 of the frame: n run `VGND SLEEP XN A VGND XN X` (the two NOR nfets sharing XN, then the inverter nfet), p run `XN SLEEP ~M A VPWR XN X` (the series pair, then the inverter pfet), all 0.42 um n and 0.84 um p.
   Row 1 stays free.

@@ -16,7 +16,8 @@ vectors where it matters.
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's six devices placed in row 0 of the frame: n run `AN A VGND AN X SLEEP VGND` (inverter, then the two NOR nfets sharing X), p run `AN A VPWR AN ~M SLEEP X` (inverter pfet, then the series pair), all 0.42 um n and 0.84 um p.
   Row 1 stays free.

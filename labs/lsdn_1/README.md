@@ -14,7 +14,8 @@ the cell has no VPWR transistor at all, only the rail passing through.
 The slow corner is the pull-up: an hvt pfet with only VDDL = 1.0 V of gate drive at ss
 -40 C. The reference's worst flip is 27.3 ns there (X rising), 1.4 ns at VDDL 1.2 V.
 
-Start from `skeleton.sym` / `skeleton.route`, save your files as `lsdn_1.sym` and
+Start from `skeleton.sym` / `skeleton.route` (their grammar, with worked examples:
+[docs/format.md](../../docs/format.md)), save your files as `lsdn_1.sym` and
 `lsdn_1.route`, and grade with
 
     gatelabs grade --lab lsdn_1 my_lsdn_1/

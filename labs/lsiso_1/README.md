@@ -12,7 +12,8 @@ n 0.65 um), to the right of the loads in row 1. Its Liberty entry is both a leve
 (`level_shifter_type : "LH"`, A's `input_signal_level : "VDDL"`) and an isolation cell
 (`isolation_cell_enable_pin` on SLEEP, which relates to VPWR).
 
-Start from `skeleton.sym` / `skeleton.route`, save your files as `lsiso_1.sym` and
+Start from `skeleton.sym` / `skeleton.route` (their grammar, with worked examples:
+[docs/format.md](../../docs/format.md)), save your files as `lsiso_1.sym` and
 `lsiso_1.route`, and grade with
 
     gatelabs grade --lab lsiso_1 my_lsiso_1/

@@ -22,7 +22,8 @@ it by short li1 stubs, so signals can cross the middle rail on li1 between them.
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's ten devices placed (L = 0.15 um): row 0 holds one n run
   (VGND, the AB fingers on Q, the A fingers on QB, the inverter nfet on AB, all 0.65 um)

@@ -7,7 +7,8 @@ sharing X between them), for twice the output drive; the shifter core is unchang
 its contention margins and flip times are those of lsup_1 (worst flip 20.6 ns at ss
 -40 C with VDDL 1.0 V, measured on the extracted netlist).
 
-Start from `skeleton.sym` / `skeleton.route` in this folder, save your files as
+Start from `skeleton.sym` / `skeleton.route` in this folder (their grammar, with worked
+examples: [docs/format.md](../../docs/format.md)), save your files as
 `lsup_2.sym` and `lsup_2.route`, and grade with
 
     gatelabs grade --lab lsup_2 my_lsup_2/

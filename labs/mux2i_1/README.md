@@ -13,7 +13,8 @@ VDD at both corners).
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's eight devices placed (n w=0.60, p w=0.64, L=0.15):
   left, the output inverter (gate M) and the S inverter (output SB) sharing VGND/VPWR;

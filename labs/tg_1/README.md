@@ -14,7 +14,8 @@ devices conduct, so Y must reach full swing: at most 10 % of VDD for a 0 and at 
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: both devices placed on their gate columns (nfet w=0.42, pfet w=0.64,
   L=0.15), diffusion nets still placeholders (`n1 n2`, `p1 p2`), only EN and EN_B pins.

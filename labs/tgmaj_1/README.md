@@ -12,7 +12,8 @@ both corners), but it is not restoring: the A or CIN driver drives it.
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's four devices placed (n w=0.52, p w=0.64, L=0.15). The
   HN column turns on the A nfet and the CIN pfet, the H column the CIN nfet and the A

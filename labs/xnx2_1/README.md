@@ -14,7 +14,8 @@ reach full swing (the reference reaches the rails at both corners).
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's fourteen devices placed (n w=0.60, p w=0.64, L=0.15):
   one n run from inverter A to inverter B with the four two-nfet stacks between (stack

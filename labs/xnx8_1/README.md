@@ -17,7 +17,8 @@ reference reaches the rails at both corners).
 
 ## What to do
 
-Start from the skeleton in this folder:
+Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
+examples: [docs/format.md](../../docs/format.md)):
 
 - `skeleton.sym`: the reference's nine devices placed (n w=0.52, p w=0.64; the X
   inverter n 0.65 / p 0.50, the feedback pfet 0.52, the stack pfets 0.75; L=0.15). n: the
