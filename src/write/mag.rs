@@ -1,7 +1,10 @@
 //! Magic .mag view: Magic reads the GDS we wrote and saves the cell, so the .mag holds
 //! Magic's own device, contact and port types exactly as Magic would draw them. Mask
 //! hints keep our full-width implant bands, which Magic would otherwise redraw tight
-//! around each diffusion (and then fail the kit deck beside kit cells).
+//! around each diffusion (and then fail the kit deck beside kit cells). Magic 8.3.629
+//! prints a spurious "Mask-hint ... not divisible by four" once per hint rectangle when it
+//! loads them; no form of the hints avoids it (tests/views_mag.rs says why and shows the
+//! hints are read in full).
 use crate::tool;
 use std::path::Path;
 use std::time::Duration;
