@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
 GATELABS := target/release/gatelabs
 
-.PHONY: all install cells check test temps bench block adders chains
+.PHONY: all install cells check test temps bench block adders chains domains
 all: install cells check
 
 install:
@@ -42,3 +42,7 @@ adders: install
 
 chains: cells
 	@bash blocks/chains/run.sh all
+
+# The M3 cells among kit cells with a VDDL strap (blocks/domains; docs/m3.md, "Placement in context").
+domains: cells
+	@bash blocks/domains/run.sh

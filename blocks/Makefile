@@ -4,7 +4,8 @@
 #   make -C blocks chains-test              4-bit ripple-carry chains (blocks/chains/chains.txt)
 #   make -C blocks chains                   every chain (4 and 8 bits)
 #   make -C blocks chains-damaged           4-bit kit chain routed with S1/S2 swapped: PASS = rejected
-.PHONY: allcells allcells-damaged chains chains-test chains-damaged clean
+#   make -C blocks domains                  M3 cells, VDDL strap, and the VDDL-VPWR short rejected
+.PHONY: allcells allcells-damaged chains chains-test chains-damaged domains clean
 RUN := $(CURDIR)/allcells/run.sh
 allcells:
 	$(RUN) real
@@ -16,5 +17,7 @@ chains:
 	$(CURDIR)/chains/run.sh all
 chains-damaged:
 	$(CURDIR)/chains/run.sh damaged
+domains:
+	$(CURDIR)/domains/run.sh
 clean:
 	rm -rf $(CURDIR)/../build/blocks

@@ -21,3 +21,4 @@ stage "allcells block, our cells abutting each other" bash blocks/allcells/run.s
 stage "allcells block abutting, one NPC band moved (must be rejected)" bash blocks/allcells/run.sh abutted-damaged
 stage "4-bit ripple-carry chains (OpenROAD, sign-off, STA, post-route ngspice)" bash blocks/chains/run.sh test
 stage "4-bit chain routed with swapped sums (must be rejected)" bash blocks/chains/run.sh damaged
+stage "domains block (M3 cells, VDDL strap) and its VDDL-VPWR short (must be rejected)" bash blocks/domains/run.sh

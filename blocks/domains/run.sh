@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# domains block: every M3 (double-height) cell among kit cells, a VDDL strap on met2 with its own
+# block pin, placed and routed by ORFS (sky130hd), merged GDS signed off (flow.py says how).
+#   blocks/domains/run.sh          (make domains, make test) the block without lsiso_1, then its copy
+#                                  with the VDDL strap shorted to VPWR, which LVS must reject
+#   blocks/domains/run.sh all      every M3 cell, lsiso_1 included: FAILS today (its SLEEP pin has no
+#                                  met1 way out for the router: docs/m3.md, "Placement in context")
+# Extra arguments go to flow.py (e.g. --nproc 4). Last line: RESULT: PASS|FAIL; exit 0 on PASS.
+set -euo pipefail
+here="$(cd "$(dirname "$0")" && pwd)"
+repo="$(cd "$here/../.." && pwd)"
+py="$repo/.venv/bin/python"
+[ -x "$py" ] || py=python3
+mode="${1:-test}"; shift || true
+case "$mode" in
+  test) exec "$py" "$here/flow.py" --tag test --without lsiso_1 --damage vddl-short "$@" ;;
+  all)  exec "$py" "$here/flow.py" --tag all "$@" ;;
+  *) echo "usage: $0 [test|all] [flow.py args]" >&2; exit 2 ;;
+esac
