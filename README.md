@@ -82,6 +82,9 @@ up-shifter with an isolation clamp), `lsdn_1` (down-shifter), `isolo_1` / `isohi
 -40/27/125 C and VDDL 1.0-1.8 V on the extracted R+C netlist (`gatelabs crossing
 cells/lsup_1` runs the same sweep and prints flip times and static current). Measurements
 and what is left: `docs/m3.md`.
+`make domains` (`blocks/domains/`, in `make test`) places the M3 cells among kit cells with
+OpenROAD on mixed unithd/double rows, a VDDL strap on met2 with its own pin, and signs off the
+merged GDS (lsiso_1 left out until its SLEEP pin can be routed: `docs/m3.md`, "Placement in context").
 
 ## Layout of the repository
 

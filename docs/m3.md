@@ -211,10 +211,78 @@ Like the kit (LOWLVPWR = 1.8 V in its tt library), VDDL is characterized at the 
 supply voltage; the VDDL range is covered by the sweep above. OpenSTA reads every file
 (tests/views_libs.rs).
 
+## Placement in context
+
+`make domains` (`blocks/domains/run.sh`, in `make test`): the M3 cells among kit cells in one
+ORFS (sky130hd) block, `blocks/domains/domains.v`. Kit cells drive every input of the M3 cells and
+read every output: `buf_1` -> lsdn_1 -> the VDDL-domain net `a_l` -> lsup_1, lsup_2 (and lsiso_1)
+-> `nand2_1` / `buf_2`; `sleep` through a `buf_1` to the SLEEP pins; `inv_1` -> isolo_1 -> `inv_1`;
+lsup_1 -> isohi_1 -> `buf_1`. VDDL is its own supply net and block pin, never VPWR.
+
+Placement, as run (`blocks/domains/vddl_band.tcl` says the same beside the code):
+
+- OpenROAD's detailed placer takes the double-height SITE. `initialize_floorplan` with the cells'
+  LEFs adds rows of `gatelabs_dbl` beside the `unithd` ones ("Added 8 rows of 131 site
+  gatelabs_dbl"), global placement spreads the double-height cells with the kit cells, and
+  `detailed_placement` legalizes them on the mixed rows (no failures, check_placement clean).
+  isolo_1 and isohi_1 are placed by it alone (in the CI run at (33.58, 16.32) flipped and
+  (42.78, 21.76) um).
+- Its fence does not: a `gatelabs_dbl` cell in a region (dbRegion with a dbGroup, INCLUSIVE or
+  EXCLUSIVE, the box exactly one double row or one unithd row larger) fails `DPL-0008 Region
+  placement check failed` wherever the placer puts it, while a unithd cell in the same region
+  passes (tried with openroad directly on these LEFs). Global placement with the region set
+  diverged there (`GPL-0305`).
+- Left alone, the placer put two of the four VDDL cells in other double rows (each at its nearest
+  free spot), so their met2 VDDL strips were on three different y. The VDDL cells (lsdn_1, lsup_1,
+  lsup_2, lsiso_1) are therefore put by script, before detailed placement, into the free spans
+  between the kit taps of the R0 double row nearest the core's middle, in global-placement order
+  (at their global x if they fit so, else packed from the left, as in the CI run, where global
+  placement had them all near x 30-33 um); `detailed_placement` then
+  legalizes every cell (these were legal and stayed), and they are fixed for the later stages.
+  The VDDL strap is one met2 special wire over their strips (the cells' own full-width VDDL strip
+  at 3.84-4.32 um) from the die's left edge, where the block pin VDDL sits on met2.
+- pdngen lays its met1 followpins by row orientation; with the `gatelabs_dbl` rows present it put
+  VPWR on rails that are VGND of the unithd rows (first run: PSM "Check connectivity failed on
+  VSS", VDD followpins at y 16.32 and 48.96 um; with every double row turned R0, every rail became
+  VDD). The double rows carry no rail of their own, so they are taken out around `pdngen`
+  (PRE_PDN / POST_PDN hooks) and are back for placement.
+
+Sign-off of `6_final.gds` (the CI run, without lsiso_1, see below): router DRC 0, Magic drc(full)
+0, kit KLayout deck (feol, beol, offgrid) 0, netgen `Circuits match uniquely` against OpenROAD's
+powered netlist with our cells' CDLs and the kit SPICE; VDDL is a port and a net of its own on
+both sides (3 of 3 VDDL pins on net VDDL).
+
+Damaged copies, all rejected in the same run (`--damage vddl-short`):
+
+- the VDDL strap shorted to the VPWR rail under it (a met2 riser and a via1 added to a copy of
+  `6_final.gds`, x 5.45-5.75 um): Magic 0 and the kit deck 0 (a clean short), netgen
+  `Top level cell failed pin matching`, 16 vs 17 nets, `(no matching net) | Net: VDDL`, the VDDL
+  pins of lsdn_1, lsup_1, lsup_2 on VDD. The run requires netgen to name VDDL, not just fail;
+- the placement check on a DEF copy with lsup_2 one double row up: "VDDL cells on several rows";
+- the VDDL-net check on a powered netlist copy with one VDDL pin on VDD.
+
+Time, pinned to two cores (`taskset -c 0,1 bash blocks/domains/run.sh`, shared machine under
+load): 163 s (ORFS 96 s, sign-off 32 s, the damaged copy's sign-off 34 s); on a quieter pair of
+cores 96 s.
+
+**lsiso_1 does not route in the block** (`blocks/domains/run.sh all`, every M3 cell: FAIL). Its
+SLEEP pin (li1 7.635-7.805 x 4.085-4.415 um, cell coordinates, N) has no way out on met1: X's met1
+on the left (x 6.69-6.83) and above (y 4.86-5.00), an internal net's met1 below (y 3.84-3.98) and
+on the right (x 8.085-8.315 up to y 4.395), and the cell's own VDDL met2 strip (y 3.84-4.32) over
+it, so no via2 either. The one gap, right of the pin between y 4.395 and 4.815, is 0.42 um: one
+0.14 um wire with 0.14 um on each side, off the met1 track grid. TritonRoute ends with one short
+after its 64 iterations (211-309 s), in either orientation: `Short u_lsiso / sleep_h` on met1 at
+the pin's lower wall (FN, as the placer mirrored it) and `Short iso_up / sleep_h` on X's wall (N);
+LVS then fails. The cell passes its own sign-off (its pin-landing check only asks for an L1M1
+via spot, which exists), so this is a cell change, not a block one: lsiso_1 needs a met1 exit for
+SLEEP (e.g. X's met1 not closing the pin in, or the pin moved to the open side). Until then the CI
+block leaves it out (`--without lsiso_1` drops the lines tagged `// lsiso_1` in domains.v).
+
 ## Not done
 
-- blocks/domains (item 6: M3 cells among kit cells with a met2 VDDL strap, placed and
-  routed, merged GDS signed off): not started.
+- blocks/domains: lsiso_1 is not in the passing block (its SLEEP pin cannot be reached by the
+  router, "Placement in context"); the block's VDDL cells are put in their row by script, not by
+  the placer's fence.
 - No lvt devices: the lsup cells flip at every point with nfet_01v8 inputs.
 - An nfet 0.36 um wide extracts as `sky130_fd_pr__special_nfet_01v8`, which the model
   files the project includes lack: the library's 0.36 um minimum cannot be simulated.
