@@ -5,7 +5,8 @@
 #   make -C blocks chains                   every chain (4 and 8 bits)
 #   make -C blocks chains-damaged           4-bit kit chain routed with S1/S2 swapped: PASS = rejected
 #   make -C blocks domains                  M3 cells, VDDL strap, and the VDDL-VPWR short rejected
-.PHONY: allcells allcells-damaged chains chains-test chains-damaged domains clean
+#   make -C blocks domains-damaged          the same with lsup_1's X LEF pin moved: PASS = rejected
+.PHONY: allcells allcells-damaged chains chains-test chains-damaged domains domains-damaged clean
 RUN := $(CURDIR)/allcells/run.sh
 allcells:
 	$(RUN) real
@@ -19,5 +20,7 @@ chains-damaged:
 	$(CURDIR)/chains/run.sh damaged
 domains:
 	$(CURDIR)/domains/run.sh
+domains-damaged:
+	$(CURDIR)/domains/run.sh damaged-lef
 clean:
 	rm -rf $(CURDIR)/../build/blocks

@@ -27,7 +27,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "common"))
-from blockflow import (OURS, ROW_H, SITE_W, TIMES, gds_top_cells, klayout_drc, log,  # noqa: E402
+from blockflow import (OURS, ROW_H, SITE_W, TIMES, damage_lef, gds_top_cells, klayout_drc, log,  # noqa: E402
                        log_times_and_checks, magic, netgen_lvs, parse_lef_macro, route_and_sign_off,
                        write_config)
 
@@ -203,7 +203,9 @@ def main():
     ap.add_argument("--lib", default=None, help="our Liberty (default <root>/lib/gatelabs__tt_027C_1v80.lib)")
     ap.add_argument("--work", default=None, help="work folder (default <repo>/build/blocks/domains/<tag>)")
     ap.add_argument("--tag", default="real")
-    ap.add_argument("--damage", choices=["vddl-short"], default=None)
+    ap.add_argument("--damage", default=None, metavar="vddl-short|lef-pin[:CELL:PIN]",
+                    help="vddl-short (see above), or lef-pin: CELL's PIN (default lsup_1:X) moved off its "
+                         "shape in the LEF ORFS reads; sign-off must then fail")
     ap.add_argument("--without", action="append", default=[], metavar="CELL",
                     help="leave CELL out (drops the lines of domains.v tagged `// CELL`)")
     ap.add_argument("--nproc", type=int, default=2)
@@ -231,6 +233,21 @@ def main():
         for p in problems:
             log("  input problem: " + p)
         log(f"RESULT: FAIL (inputs missing or inconsistent; {len(problems)} problems)")
+        return 1
+    lefs = {n: d["lef"] for n, d in info.items()}
+    lef_damage = None
+    if a.damage and a.damage.startswith("lef-pin"):
+        parts = a.damage.split(":")
+        dc, dp = parts[1:3] if len(parts) == 3 else ("lsup_1", "X")
+        if dc not in info or dp not in info[dc]["mac"]["pins"]:
+            log(f"RESULT: FAIL (--damage {a.damage}: no pin {dp} of a placed cell {dc})")
+            return 1
+        dst = f"{work}/damaged/{dc}.lef"
+        lef_damage = f"{OURS}{dc} pin {dp} " + damage_lef(info[dc]["lef"], dst, OURS + dc, dp, info[dc]["mac"]["w"])
+        lefs[dc] = dst
+        log("  DAMAGED: " + lef_damage)
+    elif a.damage not in (None, "vddl-short"):
+        log(f"RESULT: FAIL (--damage {a.damage}: want vddl-short or lef-pin[:CELL:PIN])")
         return 1
     netlist = f"{work}/{DESIGN}.v"
     kept = [l for l in open(f"{HERE}/{DESIGN}.v") if not any(l.rstrip().endswith(f"// {c}") for c in a.without)]
@@ -262,7 +279,7 @@ def main():
              f"export PRE_DETAIL_PLACE_TCL = {hooks['PRE_DETAIL_PLACE']}\n"
              f"export POST_DETAIL_PLACE_TCL = {hooks['POST_DETAIL_PLACE']}\n"
              "export ENABLE_DPO = 0\n")
-    cfg = write_config(work, DESIGN, netlist, f"{HERE}/constraint.sdc", [d["lef"] for d in info.values()],
+    cfg = write_config(work, DESIGN, netlist, f"{HERE}/constraint.sdc", list(lefs.values()),
                        [d["gds"] for d in info.values()], [lib], die, core, extra)
     cdls = {n: d["cdl"] for n, d in info.items()}
     checks, res, routed = route_and_sign_off(work, DESIGN, cfg, a.nproc, cdls)
@@ -276,7 +293,7 @@ def main():
                        "met2 y %.3f-%.3f um from x %.2f" % band["strap"] if band else "no VDDL met2 stripe in 6_final.def"))
         pwr = open(f"{work}/signoff/top_pwr.v").read() if os.path.isfile(f"{work}/signoff/top_pwr.v") else ""
         checks.append(("vddl net", *vddl_net_check(pwr, len(vddl))))
-        if a.damage:
+        if a.damage == "vddl-short":
             # the two checks above, each on a damaged copy: must see it
             moved = move_in_def(def_text, vddl[-1], round(DBL_H * 1000))
             seen, why = band_check(moved, vddl, dbl, widths)
@@ -284,6 +301,19 @@ def main():
             seen, why = vddl_net_check(pwr.replace(".VDDL(VDDL)", ".VDDL(VDD)", 1), len(vddl))
             checks.append(("damaged: vddl net", not seen, f"one VDDL pin on VDD: {why}"))
 
+    if lef_damage:
+        # the damage must be caught by sign-off of a real GDS, not by a missing output
+        log_times_and_checks(t_all, checks)
+        json.dump({"damage": lef_damage, "checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
+                   "times": TIMES}, open(f"{work}/summary.json", "w"), indent=1)
+        signoff = {n: o for n, o, _ in checks}
+        caught = [k for k in ("netgen lvs", "magic drc(full)", "klayout drc") if not signoff.get(k, True)]
+        if "netgen lvs" in signoff and caught:
+            log(f"RESULT: PASS (damaged copy rejected: {', '.join(caught)} failed as required; {lef_damage})")
+            return 0
+        log("RESULT: FAIL (damaged copy was NOT rejected by DRC/LVS sign-off)" if "netgen lvs" in signoff else
+            "RESULT: FAIL (damaged run did not reach sign-off; cannot show the check catches it)")
+        return 1
     if a.damage:
         if not all(o for _, o, _ in checks):
             log_times_and_checks(t_all, checks)

@@ -261,6 +261,12 @@ Damaged copies, all rejected in the same run (`--damage vddl-short`):
 - the placement check on a DEF copy with lsup_2 one double row up: "VDDL cells on several rows";
 - the VDDL-net check on a powered netlist copy with one VDDL pin on VDD.
 
+`blocks/domains/run.sh damaged-lef` (`make -C blocks domains-damaged`, not in `make test`: a second
+ORFS run, 75 s on two cores): lsup_1's X pin moved off its shapes in the LEF ORFS reads (to li1
+7.81-7.98 x 2.02-2.36 um). The router lands on the false pin (router DRC 0); sign-off rejects the
+GDS: Magic drc(full) 1 (li.6, the landing's li1 pad alone), the kit deck 1 (li.6), netgen
+`Netlists do not match`.
+
 Time, pinned to two cores (`taskset -c 0,1 bash blocks/domains/run.sh`, shared machine under
 load): 163 s (ORFS 96 s, sign-off 32 s, the damaged copy's sign-off 34 s); on a quieter pair of
 cores 96 s.
