@@ -271,8 +271,8 @@ def main():
         hooks[hook] = path
     die = f"0 0 {CORE_W + 2 * MARGIN_X:.2f} {CORE_H + 2 * MARGIN_Y:.2f}"
     core = f"{MARGIN_X:.2f} {MARGIN_Y:.2f} {MARGIN_X + CORE_W:.2f} {MARGIN_Y + CORE_H:.2f}"
-    # improve_placement is left out: it is not needed for a block this small, and the band check
-    # below should see detailed_placement's own result.
+    # improve_placement is off: it runs before the POST_DETAIL_PLACE hook fixes the VDDL cells, so it
+    # could move them off their row (the hook would then stop the run).
     extra = (f"export PRE_FLOORPLAN_TCL = {HERE}/pre_floorplan.tcl\n"
              f"export PRE_PDN_TCL = {hooks['PRE_PDN']}\n"
              f"export POST_PDN_TCL = {hooks['POST_PDN']}\n"
