@@ -277,9 +277,11 @@ on the left (x 6.69-6.83) and above (y 4.86-5.00), an internal net's met1 below 
 on the right (x 8.085-8.315 up to y 4.395), and the cell's own VDDL met2 strip (y 3.84-4.32) over
 it, so no via2 either. The one gap, right of the pin between y 4.395 and 4.815, is 0.42 um: one
 0.14 um wire with 0.14 um on each side, off the met1 track grid. TritonRoute ends with one short
-after its 64 iterations (211-309 s), in either orientation: `Short u_lsiso / sleep_h` on met1 at
-the pin's lower wall (FN, as the placer mirrored it) and `Short iso_up / sleep_h` on X's wall (N);
-LVS then fails. The cell passes its own sign-off (its pin-landing check only asks for an L1M1
+after its 64 iterations (211-363 s of detailed routing, three runs), in either orientation:
+`Short u_lsiso / sleep_h` on met1 at the pin's lower wall (FN, as the placer mirrored it) and
+`Short iso_up / sleep_h` on X's wall (N, one trial with the orientation forced). Magic and the kit
+deck see nothing (a short on one layer is no spacing error); netgen does: `Netlists do not
+match` (run `all`: 455 s in total on two cores under load). The cell passes its own sign-off (its pin-landing check only asks for an L1M1
 via spot, which exists), so this is a cell change, not a block one: lsiso_1 needs a met1 exit for
 SLEEP (e.g. X's met1 not closing the pin in, or the pin moved to the open side). Until then the CI
 block leaves it out (`--without lsiso_1` drops the lines tagged `// lsiso_1` in domains.v).
