@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
 GATELABS := target/release/gatelabs
 
-.PHONY: all install cells check test temps bench block adders chains
+.PHONY: all install cells libs check test temps bench block adders chains
 all: install cells check
 
 install:
@@ -15,21 +15,28 @@ $(GATELABS): $(shell find src -name '*.rs') Cargo.toml
 cells: $(GATELABS)
 	@$(GATELABS) build $(addprefix cells/,$(CELLS)) --out build/cells
 
+# One library per corner (build/lib/gatelabs__<corner>.lib) merged from the cells'
+# committed cells/<cell>/<cell>__<corner>.lib, for OpenROAD, OpenSTA and the blocks.
+libs: $(GATELABS)
+	@$(GATELABS) liberty-merge $(addprefix cells/,$(CELLS)) --out build/lib
+
 check: cells
 	@$(GATELABS) signoff $(addprefix cells/,$(CELLS)) --out build/signoff
 
 test: install
 	@bash scripts/test.sh
 
+# Each cell's Liberty files at all nine corners, into its own folder; `make temps CELLS=tg_1`
+# rewrites only tg_1's files.
 temps: $(GATELABS)
-	@$(GATELABS) characterize $(addprefix cells/,$(CELLS)) --all-corners --out lib
+	@$(GATELABS) characterize $(addprefix cells/,$(CELLS)) --all-corners
 
 bench: $(GATELABS)
 	cargo bench --bench routers
 	cargo bench --bench route_knobs
 	cargo bench --bench route_orders
 
-block: cells
+block: cells libs
 	@bash blocks/allcells/run.sh
 
 # The M2 adder bench: kit cells read from the kit GDS, ours from cells/ (those present).
@@ -40,5 +47,5 @@ adders: install
 	@$(GATELABS) adders $(KIT_ADDERS) $(M2_CELLS) --jobs $(ADDERS_JOBS) --out docs/m2 --report docs/m2.md
 	@.venv/bin/python scripts/adders/plot.py docs/m2/sweep.csv docs/m2
 
-chains: cells
+chains: cells libs
 	@bash blocks/chains/run.sh all

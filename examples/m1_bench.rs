@@ -1,7 +1,7 @@
 //! The M1 comparison bench behind docs/m1.md: the nearest kit cells and our M1 cells' own
 //! schematics (the hand-written CDL, no layout parasitics) characterized with our
 //! characterizer at tt 27 C 1.8 V, then one bench point read from those libraries and from
-//! the committed post-layout library `lib/gatelabs__tt_027C_1v80.lib`.
+//! each cell's committed post-layout Liberty file `cells/<cell>/<cell>__tt_027C_1v80.lib`.
 //!
 //!     cargo run --release --example m1_bench [-- <work folder>]   (default build/m1_bench)
 //!
@@ -9,6 +9,7 @@
 //! `sky130_fd_sc_hd.spice`, which holds transistors only (no ad/as/pd/ps, no wiring C).
 use anyhow::{bail, Context, Result};
 use gatelabs::charz::corner::Corner;
+use gatelabs::views::cell_libs;
 use gatelabs::charz::liberty_reader::{timing_table, Group};
 use gatelabs::charz::runner::{all_jobs, characterize_all, totals, write_libraries};
 use gatelabs::charz::table::{Table, TableSize};
@@ -210,7 +211,6 @@ fn main() -> Result<()> {
     eprintln!("{}", totals(&outcomes));
     let bench_lib_path = write_libraries(&work.join("lib"), &outcomes)?.remove(0);
     let bench = read_lib(&bench_lib_path)?;
-    let post = read_lib(Path::new("lib").join(corner.library_file_name()).as_path())?;
     let v = corner.supply_volts;
     let half_cv2 = 0.5 * LOAD_PF * v * v;
     println!(
@@ -233,7 +233,8 @@ fn main() -> Result<()> {
     for (short, cell, _) in &ours {
         let cdl = PathBuf::from(format!("cells/{short}/{short}.cdl"));
         let devices = device_count(&cdl, &cell.name)?;
-        row(short, "post-layout (lib/)", cell.area, devices, &numbers(&post, cell)?);
+        let post = read_lib(&cell_libs::library_path(Path::new("cells").join(short).as_path(), &corner))?;
+        row(short, "post-layout (cells/)", cell.area, devices, &numbers(&post, cell)?);
         row(short, "schematic (CDL)", cell.area, devices, &numbers(&bench, cell)?);
     }
     for cell in &kit {

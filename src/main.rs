@@ -31,8 +31,12 @@ enum Command {
     },
     /// Grade a lab submission (or a folder of them): build, template, DRC, extraction, LVS, simulation.
     Grade(gatelabs::grade::GradeArgs),
-    /// Build, extract (with parasitic C) and characterize cells with ngspice; one Liberty file per corner.
+    /// Build, extract (with parasitic C) and characterize cells with ngspice; one Liberty file per cell and corner, in the cell's folder.
     Characterize(gatelabs::views::library::CharacterizeArgs),
+    /// Merge the cells' Liberty files into one library per corner (build/lib/gatelabs__<corner>.lib).
+    LibertyMerge(gatelabs::views::cell_libs::MergeArgs),
+    /// Split merged libraries gatelabs__<corner>.lib (and pass-gate reports) into the cells' folders.
+    LibertySplit(gatelabs::views::cell_libs::SplitArgs),
     /// Level shifters: flip both ways, swing and static current over corners and VDDL (extracted R+C).
     Crossing(gatelabs::crossing::CrossingArgs),
     /// Write cells/<cell>/<cell>.md and .png from the characterized libraries.
@@ -66,6 +70,8 @@ fn main() -> ExitCode {
         Command::Signoff { cells, built, out } => gatelabs::signoff::cell::sign_off_cells(&cells, &built, &out),
         Command::Grade(args) => gatelabs::grade::run(&args),
         Command::Characterize(args) => gatelabs::views::library::run_command(&args),
+        Command::LibertyMerge(args) => gatelabs::views::cell_libs::run_merge(&args),
+        Command::LibertySplit(args) => gatelabs::views::cell_libs::run_split(&args),
         Command::Datasheet(args) => gatelabs::views::datasheet::run_command(&args),
         Command::Adders(args) => gatelabs::adderbench::run_command(&args),
         Command::SpiceModels { process, temp, spiceinit } => {

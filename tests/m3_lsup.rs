@@ -8,6 +8,8 @@ use gatelabs::signoff::{self, Edit, Rect};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
 use std::time::Duration;
+#[path = "views_support.rs"]
+mod views_support;
 
 const LIMIT: Duration = Duration::from_secs(180);
 const TOP: &str = "gatelabs__lsup_1";
@@ -100,7 +102,8 @@ fn lsup_1_flips_with_full_swing_everywhere_and_narrow_input_nfets_do_not() {
 #[test]
 fn committed_libraries_mark_shifters_and_isolation_cells_as_the_kit_does() {
     use gatelabs::charz::liberty_reader::Group;
-    for file in std::fs::read_dir(root().join("lib")).unwrap().map(|e| e.unwrap().path()).filter(|p| p.extension().is_some_and(|e| e == "lib")) {
+    let merged = views_support::merged_lib_dir();
+    for file in gatelabs::charz::corner::Corner::all().iter().map(|c| merged.join(c.library_file_name())) {
         let lib = Group::parse(&std::fs::read_to_string(&file).unwrap()).unwrap();
         let find = |g: &'_ Group, kind: &'static str, name: &str| -> Group {
             g.children(kind).find(|c| c.args.first().is_some_and(|a| a == name)).unwrap_or_else(|| panic!("no {kind} {name} in {}", file.display())).clone()

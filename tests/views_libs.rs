@@ -1,8 +1,12 @@
-//! CI checks of the committed libraries (lib/): (a) the tt and ss libraries (and pass-gate
-//! reports) equal freshly regenerated ones; (b) one arc per cell re-simulated on the extracted
-//! netlist between index points lands within 10 % of the table; (c) a library with one delay
-//! table halved fails (b); (d) every library reads in OpenSTA and OpenROAD without warnings
-//! and OpenSTA times a small netlist of our cells. Only cells with a committed `.lef` are covered.
+//! CI checks of the committed cell Liberty files (cells/<cell>/<cell>__<corner>.lib) and the
+//! per-corner libraries merged from them (as `make libs` writes build/lib/): (a) each cell's
+//! tt and ss files (and pass-gate reports) equal freshly regenerated ones; (b) one arc per cell
+//! re-simulated on the extracted netlist between index points lands within 10 % of the table;
+//! (c) a library with one delay table halved fails (b); (d) every merged library and every
+//! cell file reads in OpenSTA and OpenROAD without warnings and OpenSTA times a small netlist
+//! of our cells; (e) merging keeps every value of every cell (liberty-db) and splitting the
+//! merged library gives the cell files back; a missing cell file is named. Only cells with a
+//! committed `.lef` are covered by (a)-(c).
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::interpolation::{check_point, segment_midpoint};
 use gatelabs::charz::function::{sdf_condition, state_condition, InputState};
@@ -17,6 +21,7 @@ use gatelabs::views::datasheet_corners;
 use gatelabs::views::library::{
     characterize_cells, prepare_cells, production_options, write_outputs,
 };
+use gatelabs::views::cell_libs;
 use gatelabs::views::passgate;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
@@ -25,11 +30,11 @@ use std::time::{Duration, Instant};
 mod views_support;
 #[path = "liberty_support.rs"]
 mod liberty_support;
-use views_support::{covered_cells, root};
+use views_support::{covered_cells, library_cells, merged_lib_dir, root};
 
-
+/// The merged per-corner libraries.
 fn lib_dir() -> PathBuf {
-    root().join("lib")
+    merged_lib_dir()
 }
 
 fn tmp(name: &str) -> PathBuf {
@@ -56,7 +61,7 @@ fn fixture() -> &'static Fixture {
         let corners = datasheet_corners();
         let done =
             characterize_cells(&cells, &corners, &production_options(&build, false)).unwrap();
-        write_outputs(&out, &cells, &corners, &done).unwrap();
+        write_outputs(Some(&out), &cells, &corners, &done).unwrap();
         println!(
             "regenerated {} cells at {} corners in {:.1} s on {} threads",
             cells.len(),
@@ -68,32 +73,9 @@ fn fixture() -> &'static Fixture {
     })
 }
 
-/// A library split into its header and its cell groups (name, text), split at `    cell (` lines.
-fn split_library(text: &str) -> (String, Vec<(String, String)>) {
-    let mut header = String::new();
-    let mut cells: Vec<(String, String)> = Vec::new();
-    for line in text.lines() {
-        if let Some(rest) = line.strip_prefix("    cell (\"") {
-            cells.push((
-                rest.split('"').next().unwrap_or_default().to_string(),
-                String::new(),
-            ));
-        }
-        if line == "}" {
-            continue;
-        }
-        match cells.last_mut() {
-            Some((_, t)) => {
-                t.push_str(line);
-                t.push('\n');
-            }
-            None => {
-                header.push_str(line);
-                header.push('\n');
-            }
-        }
-    }
-    (header, cells)
+/// Number of cell groups in a library.
+fn cell_count(text: &str) -> usize {
+    text.lines().filter(|l| l.starts_with("    cell (\"")).count()
 }
 
 fn first_difference(a: &str, b: &str) -> String {
@@ -110,61 +92,32 @@ fn first_difference(a: &str, b: &str) -> String {
 }
 
 #[test]
-fn committed_tt_and_ss_libraries_equal_regenerated_ones() {
+fn committed_tt_and_ss_cell_files_equal_regenerated_ones() {
     let f = fixture();
     for corner in datasheet_corners() {
-        let name = corner.library_file_name();
-        let committed = std::fs::read_to_string(lib_dir().join(&name))
-            .unwrap_or_else(|_| panic!("lib/{name} is not committed: run make temps"));
-        let fresh = std::fs::read_to_string(f.out.join(&name)).unwrap();
-        liberty_support::read_back(&f.out.join(&name));
-        let (ch, cc) = split_library(&committed);
-        let (fh, fc) = split_library(&fresh);
-        assert_eq!(
-            ch,
-            fh,
-            "lib/{name} header differs: {}",
-            first_difference(&ch, &fh)
-        );
-        for (cell, text) in &fc {
-            let theirs = cc
-                .iter()
-                .find(|c| &c.0 == cell)
-                .unwrap_or_else(|| panic!("lib/{name} lacks {cell}: run make temps"));
+        for cell in &f.cells {
+            let committed_dir = root().join("cells").join(&cell.view.short);
+            let committed_path = cell_libs::library_path(&committed_dir, &corner);
+            let fresh_path = cell_libs::library_path(&f.out.join(&cell.view.short), &corner);
+            let shown = committed_path.strip_prefix(root()).unwrap().display().to_string();
+            let committed = std::fs::read_to_string(&committed_path)
+                .unwrap_or_else(|_| panic!("{shown} is not committed: run make temps"));
+            let fresh = std::fs::read_to_string(&fresh_path).unwrap();
+            liberty_support::read_back(&fresh_path);
             assert!(
-                theirs.1 == *text,
-                "lib/{name} cell {cell} differs from the regenerated one (run make temps): {}",
-                first_difference(&theirs.1, text)
+                committed == fresh,
+                "{shown} differs from the regenerated one (run make temps): {}",
+                first_difference(&committed, &fresh)
             );
+            if !cell.view.logic.is_plain() {
+                let committed = passgate::read_reports(&committed_dir, &corner).unwrap();
+                let fresh = passgate::read_reports(&f.out.join(&cell.view.short), &corner).unwrap();
+                assert!(!committed.is_empty(), "{} is not committed", cell_libs::passgate_path(&committed_dir, &corner).display());
+                assert_eq!(committed, fresh, "{} differs from the regenerated report", cell_libs::passgate_path(&committed_dir, &corner).display());
+            }
         }
-        for (cell, _) in cc.iter().filter(|c| !fc.iter().any(|x| x.0 == c.0)) {
-            println!("notice: lib/{name} cell {cell} has no committed .lef, so it is not compared");
-        }
-        if f.cells.iter().any(|c| !c.view.logic.is_plain()) {
-            let report = passgate::report_path(&lib_dir(), &corner);
-            let committed = std::fs::read_to_string(&report)
-                .unwrap_or_else(|_| panic!("{} is not committed", report.display()));
-            let fresh: Vec<passgate::PassGateReport> =
-                passgate::read_reports(&f.out, &corner).unwrap();
-            let mut ours: Vec<passgate::PassGateReport> = serde_json_from(&committed);
-            ours.retain(|r| fresh.iter().any(|x| x.cell == r.cell));
-            assert_eq!(
-                ours,
-                fresh,
-                "{} differs from the regenerated report",
-                report.display()
-            );
-        }
-        println!("lib/{name}: {} cells equal the regenerated ones", fc.len());
+        println!("{}: {} cell files equal the regenerated ones", corner.name(), f.cells.len());
     }
-}
-
-fn serde_json_from(text: &str) -> Vec<passgate::PassGateReport> {
-    let dir = tmp("views_libs/reports");
-    std::fs::create_dir_all(&dir).unwrap();
-    let corner = Corner::typical();
-    std::fs::write(passgate::report_path(&dir, &corner), text).unwrap();
-    passgate::read_reports(&dir, &corner).unwrap()
 }
 
 /// Check `cell_rise` of `input`->`output` at tt at the midpoint of index segment (3, 3) of the table.
@@ -374,40 +327,151 @@ fn warnings(text: &str) -> Vec<&str> {
 
 #[test]
 fn every_library_reads_in_opensta_and_openroad_without_warnings() {
-    let mut libs: Vec<PathBuf> = std::fs::read_dir(lib_dir())
-        .unwrap()
-        .map(|e| e.unwrap().path())
-        .filter(|p| p.extension().is_some_and(|e| e == "lib"))
-        .collect();
-    libs.sort();
-    assert_eq!(
-        libs.len(),
-        Corner::all().len(),
-        "expected one library per corner in lib/: run make temps"
-    );
     let dir = tmp("views_libs/read");
-    for lib in &libs {
-        let name = lib.file_stem().unwrap().to_string_lossy().into_owned();
-        let cells = split_library(&std::fs::read_to_string(lib).unwrap())
-            .1
-            .len();
-        for program in ["sta", "openroad"] {
-            let text = run_tool(
-                program,
-                &format!(
-                    "read_liberty {}\nputs \"CELLS [llength [get_lib_cells {name}/*]]\"\n",
-                    lib.display()
-                ),
-                &dir,
-            );
-            assert!(warnings(&text).is_empty(), "{program} on {name}:\n{text}");
-            assert!(
-                text.contains(&format!("CELLS {cells}")),
-                "{program} on {name}:\n{text}"
-            );
+    let cells = library_cells();
+    for corner in Corner::all() {
+        let merged = lib_dir().join(corner.library_file_name());
+        let name = corner.library_name();
+        let count = cell_count(&std::fs::read_to_string(&merged).unwrap());
+        assert_eq!(count, cells.len(), "{}: one cell group per cell folder", merged.display());
+        // The merged library, then all the cell files of the corner in one session (their
+        // library names differ, so they load side by side).
+        let mut each = String::new();
+        for c in &cells {
+            each += &format!("read_liberty {}\n", cell_libs::library_path(c, &corner).display());
         }
-        println!("{name}: {cells} cells read by sta and openroad without warnings");
+        let pattern = format!("gatelabs__*__{}/*", corner.name());
+        for program in ["sta", "openroad"] {
+            for (what, script) in [
+                ("merged", format!("read_liberty {}\nputs \"CELLS [llength [get_lib_cells {name}/*]]\"\n", merged.display())),
+                ("cell files", format!("{each}puts \"CELLS [llength [get_lib_cells {pattern}]]\"\n")),
+            ] {
+                let text = run_tool(program, &script, &dir);
+                assert!(warnings(&text).is_empty(), "{program} on {name} ({what}):\n{text}");
+                assert!(text.contains(&format!("CELLS {count}\n")), "{program} on {name} ({what}):\n{text}");
+            }
+        }
+        println!("{name}: {count} cells, merged and one file each, read by sta and openroad without warnings");
     }
+}
+
+/// Paths (`a/b/3/c`) of the leaves where two JSON values differ.
+fn json_differences(path: &str, a: &serde_json::Value, b: &serde_json::Value, out: &mut Vec<String>) {
+    use serde_json::Value;
+    match (a, b) {
+        (Value::Object(x), Value::Object(y)) => {
+            for k in x.keys().chain(y.keys().filter(|k| !x.contains_key(*k))) {
+                json_differences(&format!("{path}/{k}"), x.get(k).unwrap_or(&Value::Null), y.get(k).unwrap_or(&Value::Null), out);
+            }
+        }
+        (Value::Array(x), Value::Array(y)) if x.len() == y.len() => {
+            for (k, (p, q)) in x.iter().zip(y).enumerate() {
+                json_differences(&format!("{path}/{k}"), p, q, out);
+            }
+        }
+        _ if a != b => out.push(format!("{path}: {a} vs {b}")),
+        _ => {}
+    }
+}
+
+/// Every value (area, leakage, pg_pins, pins, arcs, every table) where `cell` read by
+/// liberty-db from `merged` differs from the same cell read from `alone`; empty when equal.
+fn cell_value_differences(merged: &liberty_support::Lib, alone: &liberty_support::Lib, cell: &str) -> Vec<String> {
+    let find = |l: &liberty_support::Lib| l.cell.iter().find(|c| c.name == cell).map(|c| serde_json::to_value(c).unwrap());
+    match (find(merged), find(alone)) {
+        (Some(a), Some(b)) => {
+            let mut out = Vec::new();
+            json_differences(cell, &a, &b, &mut out);
+            out
+        }
+        (a, b) => vec![format!("{cell}: in merged {}, in its own file {}", a.is_some(), b.is_some())],
+    }
+}
+
+/// merge(cell files) keeps every value: liberty-db reads each cell from the merged library
+/// and from its own file alike; the merged header keeps each file's units and conditions;
+/// splitting the merged library gives the committed files back byte for byte. A cell file
+/// with one table value changed shows up as a difference.
+#[test]
+fn merged_libraries_hold_every_value_of_the_cell_files_and_split_back_into_them() {
+    let cells = library_cells();
+    let mut compared = 0;
+    for corner in Corner::all() {
+        let merged_path = lib_dir().join(corner.library_file_name());
+        let merged_text = std::fs::read_to_string(&merged_path).unwrap();
+        let merged = liberty_support::read_back(&merged_path);
+        let groups = cell_libs::split(&merged_text, &corner, &merged_path).unwrap();
+        assert_eq!(groups.len(), cells.len());
+        assert_eq!(cell_libs::merged_text(&corner, &groups).unwrap(), merged_text, "merge(split(merged)) is not the merged library");
+        for (dir, group) in cells.iter().zip(&groups) {
+            let short = dir.file_name().unwrap().to_string_lossy().into_owned();
+            let path = cell_libs::library_path(dir, &corner);
+            let committed = std::fs::read_to_string(&path).unwrap();
+            assert!(
+                cell_libs::cell_library_text(&short, &corner, group).unwrap() == committed,
+                "splitting {} does not give {} back",
+                merged_path.display(),
+                path.display()
+            );
+            let alone = liberty_support::read_back(&path);
+            let header = |l: &liberty_support::Lib| format!(
+                "{:?} {:?} {:?} {:?} {:?} {:?} {:?} {:?} {:?} {:?}",
+                l.time_unit, l.voltage_unit, l.current_unit, l.capacitive_load_unit, l.leakage_power_unit,
+                l.nom_process, l.nom_temperature, l.nom_voltage, l.default_operating_conditions, l.operating_conditions.iter().map(|o| o.name.clone()).collect::<Vec<_>>()
+            );
+            assert_eq!(header(&merged), header(&alone), "{} header facts", path.display());
+            let diff = cell_value_differences(&merged, &alone, &group.name);
+            assert!(diff.is_empty(), "{} and {} differ:\n{}", merged_path.display(), path.display(), diff.join("\n"));
+            compared += 1;
+        }
+    }
+    println!("{compared} cell files: every value equal in the merged libraries, split back byte for byte");
+    // Damaged copy: the first cell_rise value of the tt file of the first cell with arcs, changed.
+    let corner = Corner::typical();
+    let merged = liberty_support::read_back(&lib_dir().join(corner.library_file_name()));
+    let (dir, text) = cells
+        .iter()
+        .map(|d| (d, std::fs::read_to_string(cell_libs::library_path(d, &corner)).unwrap()))
+        .find(|(_, t)| t.contains("cell_rise ("))
+        .expect("some cell has a cell_rise table");
+    let values = text.find("cell_rise (").unwrap();
+    let start = values + text[values..].find("values (\"").unwrap() + "values (\"".len();
+    let end = start + text[start..].find(',').unwrap();
+    let bumped: f64 = text[start..end].trim().parse::<f64>().unwrap() + 0.001;
+    let damaged = tmp("views_libs/damaged_value").join(dir.file_name().unwrap());
+    std::fs::create_dir_all(&damaged).unwrap();
+    let damaged_path = cell_libs::library_path(&damaged, &corner);
+    std::fs::write(&damaged_path, format!("{}{bumped}{}", &text[..start], &text[end..])).unwrap();
+    let name = format!("gatelabs__{}", dir.file_name().unwrap().to_string_lossy());
+    let diff = cell_value_differences(&merged, &liberty_support::read_back(&damaged_path), &name);
+    println!("damaged copy: {diff:?}");
+    assert!(diff.len() == 1 && diff[0].contains("cell_rise"), "one changed table value must show as one difference: {diff:?}");
+}
+
+/// A cell folder without one corner's file makes the merge fail naming that file; the same
+/// folders complete merge.
+#[test]
+fn a_cell_folder_missing_a_corners_file_is_named_by_the_merge() {
+    let root_dir = tmp("views_libs/missing_corner");
+    let _ = std::fs::remove_dir_all(&root_dir);
+    let corners = Corner::all();
+    let mut copies = Vec::new();
+    for dir in library_cells().iter().take(3) {
+        let copy = root_dir.join("cells").join(dir.file_name().unwrap());
+        std::fs::create_dir_all(&copy).unwrap();
+        for c in &corners {
+            std::fs::copy(cell_libs::library_path(dir, c), cell_libs::library_path(&copy, c)).unwrap();
+        }
+        copies.push(copy);
+    }
+    cell_libs::merge(&copies, &corners, &root_dir.join("complete")).unwrap();
+    let gone = cell_libs::library_path(&copies[1], &corners[4]);
+    std::fs::remove_file(&gone).unwrap();
+    let out = root_dir.join("damaged");
+    let e = format!("{:#}", cell_libs::merge(&copies, &corners, &out).unwrap_err());
+    println!("{e}");
+    assert!(e.contains(&gone.display().to_string()) && e.contains("1 cell Liberty files are missing"), "{e}");
+    assert!(!out.join(corners[0].library_file_name()).exists(), "a failed merge wrote a library");
 }
 
 #[test]

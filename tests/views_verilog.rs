@@ -1,6 +1,6 @@
 //! The hand-written Verilog models against the Liberty functions: for every cell with a
 //! committed `.lef`, charz::verilog::check_model runs the model over every input vector
-//! against the function in the committed tt library. Vectors that break a declared
+//! against the function in the committed tt Liberty files (merged). Vectors that break a declared
 //! complement (`HN must be the complement of H`) are never applied and are not compared;
 //! on vectors where a three-state output is disabled the model must give `z`.
 use gatelabs::charz::corner::Corner;
@@ -19,9 +19,7 @@ use views_support::{covered_cells, root};
 #[test]
 fn verilog_models_match_the_liberty_functions_on_every_vector() {
     let work = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("views_verilog");
-    let library = root()
-        .join("lib")
-        .join(Corner::typical().library_file_name());
+    let library = views_support::merged_lib_dir().join(Corner::typical().library_file_name());
     let lib = Group::parse(&std::fs::read_to_string(&library).unwrap()).unwrap();
     for dir in covered_cells() {
         let view = CellView::load(&dir, &work).unwrap();

@@ -18,7 +18,7 @@ read_cell_list):
   <root>/build/cells/N/N.gds   top cell gatelabs__N
   <root>/build/cells/N/N.lef   MACRO gatelabs__N (SITE unithd, VPWR/VGND/VPB/VNB + signal pins)
   <root>/cells/N/N.cdl         .SUBCKT gatelabs__N with the LEF's pin names
-  <root>/lib/gatelabs__tt_027C_1v80.lib with cell gatelabs__N
+  <root>/build/lib/gatelabs__tt_027C_1v80.lib with cell gatelabs__N (merged from cells/N/N__<corner>.lib by `make libs`)
 """
 import argparse
 import json
@@ -65,7 +65,7 @@ def check_inputs(root, cells, lib_path):
     problems, info = [], {}
     lib_text = open(lib_path).read() if os.path.isfile(lib_path) else None
     if lib_text is None:
-        problems.append(f"missing Liberty {lib_path}")
+        problems.append(f"missing Liberty {lib_path} (make libs merges it from the cells' files)")
     for name, roles in cells:
         full = OURS + name
         gds = f"{root}/build/cells/{name}/{name}.gds"
@@ -275,8 +275,8 @@ puts "==== end ===="
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cells", default=f"{HERE}/cells.txt", help="list of our cells (names without gatelabs__)")
-    ap.add_argument("--root", default=REPO, help="tree holding build/cells/, cells/ and lib/")
-    ap.add_argument("--lib", default=None, help="our Liberty (default <root>/lib/gatelabs__tt_027C_1v80.lib)")
+    ap.add_argument("--root", default=REPO, help="tree holding build/cells/, build/lib/ and cells/")
+    ap.add_argument("--lib", default=None, help="our Liberty (default <root>/build/lib/gatelabs__tt_027C_1v80.lib, from make libs)")
     ap.add_argument("--work", default=None, help="work folder (default <repo>/build/blocks/allcells/<tag>)")
     ap.add_argument("--tag", default="real")
     ap.add_argument("--damage", default=None, metavar="CELL[:PIN]",
@@ -292,7 +292,7 @@ def main():
 
     t_all = time.time()
     root = os.path.abspath(a.root)
-    lib = os.path.abspath(a.lib or f"{root}/lib/gatelabs__tt_027C_1v80.lib")
+    lib = os.path.abspath(a.lib or f"{root}/build/lib/gatelabs__tt_027C_1v80.lib")
     work = os.path.abspath(a.work or f"{REPO}/build/blocks/allcells/{a.tag}")
     if os.path.isdir(work):
         shutil.rmtree(work)

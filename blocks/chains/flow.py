@@ -114,13 +114,14 @@ class Cell:
         self.root = root
 
     def lib(self, corner):
-        return f"{KIT_LIB_DIR}/{corner.kit_lib}" if self.kit else f"{self.root}/lib/{corner.our_lib}"
+        return f"{KIT_LIB_DIR}/{corner.kit_lib}" if self.kit else f"{self.root}/build/lib/{corner.our_lib}"
 
     def problems(self):
         """Missing views or pins other than A B CIN SUM COUT."""
         files = self.model + [self.lib(c) for c in CORNERS] + \
             ([] if self.kit else [self.lef, self.gds, self.cdl])
-        miss = [f"{self.name}: missing {f}" for f in files if not os.path.isfile(f)]
+        miss = [f"{self.name}: missing {f}" + (" (make libs merges it)" if f.endswith(".lib") and not self.kit else "")
+                for f in files if not os.path.isfile(f)]
         if miss:
             return miss
         pins = lib_cell_pins(open(self.lib(CORNERS[0])).read(), self.master) or {}
@@ -539,7 +540,7 @@ def main():
     ap.add_argument("--list", default=f"{HERE}/chains.txt", help="`<cell> <bits>...` lines")
     ap.add_argument("--bits", type=int, action="append", help="only these widths (repeatable)")
     ap.add_argument("--cell", action="append", help="only these cells (repeatable)")
-    ap.add_argument("--root", default=REPO, help="tree holding build/cells/, cells/ and lib/")
+    ap.add_argument("--root", default=REPO, help="tree holding build/cells/, build/lib/ and cells/")
     ap.add_argument("--damage", choices=["sum-swap", "lef"], help="run a damaged copy; PASS = rejected")
     ap.add_argument("--nproc", type=int, default=2)
     a = ap.parse_args()

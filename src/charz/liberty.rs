@@ -1,4 +1,4 @@
-//! Writing Liberty libraries, one per corner, as text.
+//! Writing Liberty libraries as text: one per corner, or one per cell and corner.
 //!
 //! Header facts follow the kit's libraries: time 1ns, voltage 1V, current 1mA, leakage 1nW,
 //! capacitance 1pF, resistance 1kohm; 50 % delay thresholds and 20-80 % slews; NLDM tables
@@ -94,6 +94,51 @@ pub fn library_text_with(
     cells: &[CellCharacterization],
     overrides: &[PinOverride],
 ) -> Result<String> {
+    library_text_named(&corner.library_name(), corner, cells, overrides)
+}
+
+/// [`library_text_with`] for a library called `library_name` (a one-cell library of a cell folder).
+pub fn library_text_named(
+    library_name: &str,
+    corner: &Corner,
+    cells: &[CellCharacterization],
+    overrides: &[PinOverride],
+) -> Result<String> {
+    let mut low: Vec<String> = cells.iter().filter_map(|c| c.cell.supplies.low_power.clone()).collect();
+    low.sort();
+    low.dedup();
+    let mut sizes: Vec<(usize, usize)> = cells
+        .iter()
+        .map(|c| (c.grid.slews_ns.len(), c.grid.loads_pf.len()))
+        .collect();
+    sizes.sort();
+    sizes.dedup();
+    let mut t = library_header(library_name, corner, &low, &sizes)?;
+    for cell in cells {
+        if cell.corner != *corner {
+            bail!(
+                "{} was characterized at {}, not {}",
+                cell.cell.name,
+                cell.corner.name(),
+                corner.name()
+            );
+        }
+        write_cell(&mut t, cell, overrides)?;
+    }
+    writeln!(t, "}}")?;
+    Ok(t)
+}
+
+/// Everything of a library before its first cell group: the comment, the `library` line
+/// named `library_name`, units, thresholds, `corner`'s operating conditions, the voltage maps
+/// (the four kit supplies, then the `low_power` supplies, sorted) and one delay and one energy
+/// template per table size `(slews, loads)`, sorted.
+pub fn library_header(
+    library_name: &str,
+    corner: &Corner,
+    low_power: &[String],
+    sizes: &[(usize, usize)],
+) -> Result<String> {
     let vdd = corner.supply_volts;
     let mut t = String::new();
     writeln!(
@@ -101,7 +146,7 @@ pub fn library_text_with(
         "/* gatelabs standard cells at {}: characterized with ngspice by gatelabs::charz */",
         corner.name()
     )?;
-    writeln!(t, "library (\"{}\") {{", corner.library_name())?;
+    writeln!(t, "library (\"{library_name}\") {{")?;
     for line in [
         "technology (\"cmos\");",
         "delay_model : \"table_lookup\";",
@@ -168,19 +213,10 @@ pub fn library_text_with(
     for (name, volts) in [("VPWR", vdd), ("VGND", 0.0), ("VPB", vdd), ("VNB", 0.0)] {
         writeln!(t, "    voltage_map (\"{name}\", {});", number(volts))?;
     }
-    let mut low: Vec<&str> = cells.iter().filter_map(|c| c.cell.supplies.low_power.as_deref()).collect();
-    low.sort();
-    low.dedup();
-    for name in low {
+    for name in low_power {
         writeln!(t, "    voltage_map (\"{name}\", {});", number(vdd))?;
     }
-    let mut sizes: Vec<(usize, usize)> = cells
-        .iter()
-        .map(|c| (c.grid.slews_ns.len(), c.grid.loads_pf.len()))
-        .collect();
-    sizes.sort();
-    sizes.dedup();
-    for (n1, n2) in sizes {
+    for &(n1, n2) in sizes {
         let index = |n: usize| {
             (1..=n)
                 .map(|i| i.to_string())
@@ -212,18 +248,6 @@ pub fn library_text_with(
             index(n2)
         )?;
     }
-    for cell in cells {
-        if cell.corner != *corner {
-            bail!(
-                "{} was characterized at {}, not {}",
-                cell.cell.name,
-                cell.corner.name(),
-                corner.name()
-            );
-        }
-        write_cell(&mut t, cell, overrides)?;
-    }
-    writeln!(t, "}}")?;
     Ok(t)
 }
 

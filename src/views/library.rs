@@ -2,20 +2,22 @@
 //!
 //! Every cell is built and extracted with parasitic C, then one ngspice session per cell
 //! and corner runs in parallel (charz's runner: progress bar and one line per job). Cells
-//! without plain logic get the pass-gate test instead of arcs. Output: one Liberty file per
-//! corner holding every cell (`<out>/gatelabs__<corner>.lib`), sorted by cell name with
-//! pins sorted by name and numbers printed with five significant digits, so a regenerated
-//! library compares equal to the committed one on the same machine; plus
-//! `<out>/gatelabs__<corner>.passgate.json` and, when tt and ss were characterized, the datasheets.
-//! A cell that does not build is skipped with a notice; a job that fails leaves its cell out of
-//! that corner's library only, with a notice, and the run ends with `INCOMPLETE`.
+//! without plain logic get the pass-gate test instead of arcs. Output, per cell and corner, in
+//! the cell's own folder ([`super::cell_libs`]): `cells/<cell>/<cell>__<corner>.lib`, pins
+//! sorted by name and numbers printed with five significant digits, so a regenerated file
+//! compares equal to the committed one on the same machine; `<cell>__<corner>.passgate.json`
+//! for cells without plain logic; and, when tt and ss are there, the datasheet. No other
+//! cell's files are touched; `gatelabs liberty-merge` makes the per-corner libraries.
+//! A cell that does not build is skipped with a notice; a job that fails removes that cell's
+//! file at that corner, with a notice, and the run ends with `INCOMPLETE`.
 use super::cell::{prepare, CellView, PreparedCell};
 use super::passgate::{self, PassGateReport};
 use crate::charz::corner::Corner;
-use crate::charz::liberty::{write_library_with, PinOverride};
+use super::cell_libs;
+use crate::charz::liberty::library_text_named;
 use crate::charz::runner::{all_jobs, characterize_all, totals, JobOutcome};
 use crate::charz::table::TableSize;
-use crate::charz::{CellCharacterization, CharOptions};
+use crate::charz::CharOptions;
 use anyhow::{bail, Result};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
@@ -33,9 +35,10 @@ pub struct CharacterizeArgs {
     /// All nine corners (ff/tt/ss at -40/27/125 C).
     #[arg(long)]
     pub all_corners: bool,
-    /// Folder for the Liberty files and pass-gate reports.
-    #[arg(long, default_value = "lib")]
-    pub out: PathBuf,
+    /// Write the cells' Liberty files and pass-gate reports into <out>/<cell>/ instead of
+    /// each cell's own folder.
+    #[arg(long)]
+    pub out: Option<PathBuf>,
     /// Build folder (views in <build>/cells, extraction and ngspice runs in <build>/views).
     #[arg(long, default_value = "build")]
     pub build: PathBuf,
@@ -182,29 +185,48 @@ fn merge_complements(cells: &[PreparedCell], all: Vec<JobOutcome>) -> Vec<JobOut
     main
 }
 
-/// Write one library per corner (cells sorted by name) and one pass-gate report per corner,
-/// from the outcomes of that corner. Fails if any of them failed.
+/// Folder a cell's Liberty files go to: `<out>/<cell>`, or the cell's own folder without `out`.
+pub fn cell_out_dir(cell: &PreparedCell, out: Option<&Path>) -> PathBuf {
+    match out {
+        Some(root) => root.join(&cell.view.short),
+        None => cell.view.sources.dir.clone(),
+    }
+}
+
+/// Write each cell's Liberty file (and pass-gate report) per corner into its folder
+/// ([`cell_out_dir`]), touching no other cell's files. A cell whose job at a corner is absent
+/// (it failed) loses its file there, so that no stale numbers outlive a failed run; the
+/// merge then names it. Fails if an outcome present failed.
 pub fn write_outputs(
-    out: &Path,
+    out: Option<&Path>,
     cells: &[PreparedCell],
     corners: &[Corner],
     done: &Characterized,
 ) -> Result<Vec<PathBuf>> {
-    let overrides: Vec<PinOverride> = cells.iter().flat_map(|c| c.view.pin_overrides()).collect();
     let mut written = Vec::new();
-    for corner in corners {
-        let mut chars: Vec<CellCharacterization> = Vec::new();
-        for o in done.outcomes.iter().filter(|o| o.corner == *corner) {
+    for cell in cells {
+        let dir = cell_out_dir(cell, out);
+        std::fs::create_dir_all(&dir)?;
+        let overrides = cell.view.pin_overrides();
+        for corner in corners {
+            let path = cell_libs::library_path(&dir, corner);
+            let Some(o) = done.outcomes.iter().find(|o| o.cell == cell.view.name && o.corner == *corner) else {
+                if path.is_file() {
+                    std::fs::remove_file(&path)?;
+                    eprintln!("notice: removed {} (its job failed)", path.display());
+                }
+                continue;
+            };
             let c = o
                 .result
                 .as_ref()
                 .map_err(|e| anyhow::anyhow!("{} {}: {e:#}", o.cell, o.corner.name()))?;
-            chars.push(c.clone());
-        }
-        chars.sort_by(|a, b| a.cell.name.cmp(&b.cell.name));
-        written.push(write_library_with(out, corner, &chars, &overrides)?);
-        if cells.iter().any(|c| !c.view.logic.is_plain()) {
-            written.push(passgate::write_reports(out, corner, &done.passgate)?);
+            let name = cell_libs::library_name(&cell.view.short, corner);
+            std::fs::write(&path, library_text_named(&name, corner, std::slice::from_ref(c), &overrides)?)?;
+            written.push(path);
+            if !cell.view.logic.is_plain() {
+                written.push(passgate::write_reports(&dir, corner, &done.passgate)?);
+            }
         }
     }
     Ok(written)
@@ -252,23 +274,22 @@ pub fn run_command(args: &CharacterizeArgs) -> Result<()> {
     // A job that fails leaves its cell out of that corner's library only, with a notice.
     let failed: Vec<String> = done.outcomes.iter().filter(|o| o.result.is_err()).map(|o| o.summary()).collect();
     for why in &failed {
-        eprintln!("notice: left out of its corner's library: {why}");
+        eprintln!("notice: {why}; that cell keeps no Liberty file at that corner");
     }
     done.outcomes.retain(|o| o.result.is_ok());
     if done.outcomes.is_empty() {
         bail!("no job succeeded");
     }
-    for path in write_outputs(&args.out, &cells, &corners, &done)? {
+    for path in write_outputs(args.out.as_deref(), &cells, &corners, &done)? {
         println!("wrote {}", path.display());
     }
-    let ds_corners = super::datasheet_corners();
-    if !args.no_datasheets
-        && ds_corners
-            .iter()
-            .all(|c| args.out.join(c.library_file_name()).is_file())
-    {
+    if !args.no_datasheets {
         for c in &cells {
-            match super::datasheet::write(c, &args.out) {
+            let dir = cell_out_dir(c, args.out.as_deref());
+            if !super::datasheet_corners().iter().all(|k| cell_libs::library_path(&dir, k).is_file()) {
+                continue;
+            }
+            match super::datasheet::write(c, &dir) {
                 Ok(path) => println!("wrote {}", path.display()),
                 Err(e) => eprintln!("notice: no datasheet for {}: {e:#}", c.view.short),
             }

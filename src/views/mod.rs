@@ -5,12 +5,15 @@
 //!   table to Liberty sum of products); the model is the single source of the function.
 //! - [`cell`]: build a cell, extract it with parasitics and turn it into a [`crate::charz::CellSpec`].
 //! - [`library`]: characterize cells at corners in parallel and write one deterministic
-//!   Liberty file per corner (`gatelabs__<corner>.lib`).
+//!   Liberty file per cell and corner (`cells/<cell>/<cell>__<corner>.lib`).
+//! - [`cell_libs`]: those files, and merging them into one library per corner
+//!   (`build/lib/gatelabs__<corner>.lib`) for the tools that read every cell.
 //! - [`passgate`]: the stated DC and transient test for cells without plain logic (tg_1).
 //! - [`datasheet`]: the half-page `cells/<cell>/<cell>.md` with a layout picture and the kit's
 //!   nearest cell beside ours.
 //! - [`lef_check`]: every LEF pin rectangle lies on drawn shapes of that pin's net in the GDS.
 pub mod cell;
+pub mod cell_libs;
 pub mod datasheet;
 pub mod function;
 pub mod lef_check;

@@ -330,34 +330,35 @@ fn run(cell: &PreparedCell, corner: &Corner, path: PassPath, dir: &Path) -> Resu
     })
 }
 
-/// Report file for `corner` in the library folder: `gatelabs__<corner>.passgate.json`.
-pub fn report_path(lib_dir: &Path, corner: &Corner) -> std::path::PathBuf {
-    lib_dir.join(format!("{}.passgate.json", corner.library_name()))
-}
-
-/// Write the reports of one corner, sorted by cell and output, as pretty JSON.
+/// Write `cell_dir`'s cell's reports of one corner (from `reports`, which may hold other
+/// cells), sorted by output, as pretty JSON into `<cell>__<corner>.passgate.json`.
 pub fn write_reports(
-    lib_dir: &Path,
+    cell_dir: &Path,
     corner: &Corner,
     reports: &[PassGateReport],
 ) -> Result<std::path::PathBuf> {
+    let name = super::cell_name(&cell_dir.file_name().unwrap_or_default().to_string_lossy());
     let mut sorted: Vec<&PassGateReport> = reports
         .iter()
-        .filter(|r| r.corner == corner.name())
+        .filter(|r| r.corner == corner.name() && r.cell == name)
         .collect();
-    sorted.sort_by(|a, b| (&a.cell, &a.path.output).cmp(&(&b.cell, &b.path.output)));
-    std::fs::create_dir_all(lib_dir)?;
-    let path = report_path(lib_dir, corner);
+    sorted.sort_by(|a, b| a.path.output.cmp(&b.path.output));
+    std::fs::create_dir_all(cell_dir)?;
+    let path = super::cell_libs::passgate_path(cell_dir, corner);
     std::fs::write(&path, serde_json::to_string_pretty(&sorted)? + "\n")?;
     Ok(path)
 }
 
-/// Read the reports of one corner back (empty if there is no file).
-pub fn read_reports(lib_dir: &Path, corner: &Corner) -> Result<Vec<PassGateReport>> {
-    let path = report_path(lib_dir, corner);
+/// Read `cell_dir`'s reports of one corner back (empty if there is no file).
+pub fn read_reports(cell_dir: &Path, corner: &Corner) -> Result<Vec<PassGateReport>> {
+    read_report_file(&super::cell_libs::passgate_path(cell_dir, corner))
+}
+
+/// Read a report file (empty if there is none).
+pub fn read_report_file(path: &Path) -> Result<Vec<PassGateReport>> {
     if !path.is_file() {
         return Ok(Vec::new());
     }
-    let text = std::fs::read_to_string(&path)?;
+    let text = std::fs::read_to_string(path)?;
     serde_json::from_str(&text).with_context(|| format!("parsing {}", path.display()))
 }

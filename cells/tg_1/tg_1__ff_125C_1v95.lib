@@ -1,0 +1,130 @@
+/* gatelabs standard cells at ff_125C_1v95: characterized with ngspice by gatelabs::charz */
+library ("gatelabs__tg_1__ff_125C_1v95") {
+    technology ("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit (1.0, "pf");
+    default_cell_leakage_power : 0.0;
+    default_fanout_load : 1.0;
+    default_inout_pin_cap : 0.0;
+    default_input_pin_cap : 0.0;
+    default_output_pin_cap : 0.0;
+    default_leakage_power_density : 0.0;
+    slew_derate_from_library : 1.0;
+    default_max_transition : 1.5000;
+    input_threshold_pct_rise : 50.000;
+    output_threshold_pct_rise : 50.000;
+    slew_lower_threshold_pct_rise : 20.000;
+    slew_upper_threshold_pct_rise : 80.000;
+    input_threshold_pct_fall : 50.000;
+    output_threshold_pct_fall : 50.000;
+    slew_lower_threshold_pct_fall : 20.000;
+    slew_upper_threshold_pct_fall : 80.000;
+    nom_process : 1.0;
+    nom_temperature : 125.00;
+    nom_voltage : 1.9500;
+    operating_conditions ("ff_125C_1v95") {
+        process : 1.0;
+        temperature : 125.00;
+        voltage : 1.9500;
+    }
+    default_operating_conditions : "ff_125C_1v95";
+    voltage_map ("VPWR", 1.9500);
+    voltage_map ("VGND", 0.0);
+    voltage_map ("VPB", 1.9500);
+    voltage_map ("VNB", 0.0);
+    lu_table_template ("delay_template_7x7") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("energy_template_7x7") {
+        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
+    }
+    cell ("gatelabs__tg_1") {
+        area : 5.0048;
+        cell_leakage_power : 0.026982;
+        leakage_power () {
+            value : 0.058075;
+            when : "!A&!EN";
+        }
+        leakage_power () {
+            value : 0.047414;
+            when : "!A&EN";
+        }
+        leakage_power () {
+            value : 0.0024407;
+            when : "A&!EN";
+        }
+        leakage_power () {
+            value : 0.000000013531;
+            when : "A&EN";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0012404;
+            rise_capacitance : 0.0012412;
+            fall_capacitance : 0.0012397;
+            max_transition : 1.5000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("EN") {
+            direction : "input";
+            capacitance : 0.00083529;
+            rise_capacitance : 0.00083933;
+            fall_capacitance : 0.00083125;
+            max_transition : 1.5000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("EN_B") {
+            direction : "input";
+            capacitance : 0.00060618;
+            rise_capacitance : 0.00061082;
+            fall_capacitance : 0.00060155;
+            max_transition : 1.5000;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("Y") {
+            direction : "output";
+            /* passes its input when enabled and floats otherwise: no plain logic, so no NLDM arcs; see the pass-gate report and the cell's datasheet */
+            function : "A";
+            three_state : "!EN";
+            max_capacitance : 0.18128;
+            max_transition : 1.5000;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+}

@@ -23,8 +23,8 @@ cell built 3 s, the OpenROAD block and its damaged copy 32 s and 30 s; the chain
 add about 5 minutes.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
-`make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make block` (the OpenROAD block), `make temps` (Liberty for
-every corner), `make adders` (the M2 adder bench: our adders beside the kit's, extracted, over
+`make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make block` (the OpenROAD block), `make temps` (each cell's Liberty at
+every corner), `make libs` (those merged per corner into `build/lib/`), `make adders` (the M2 adder bench: our adders beside the kit's, extracted, over
 VDD and temperature; writes `docs/m2.md`, `docs/m2/sweep.csv` and plots), `make chains` (every
 ripple-carry chain, 4 and 8 bits, and the table of `docs/m2_chains.md`).
 
@@ -87,7 +87,9 @@ and what is left: `docs/m3.md`.
 
 - `cells/<cell>/<cell>.<view>`: every view of a cell in one folder, like the kit's tree:
   `.sym` symbolic source, `.route` router script, `.cdl` hand-written netlist, `.v` Verilog
-  model, `.lef` (generated, committed; a test checks it equals the regenerated one).
+  model, `.lef` (generated, committed; a test checks it equals the regenerated one),
+  `<cell>__<corner>.lib` (its Liberty at each of the nine corners, `make temps`) and, for a
+  cell without plain logic, `<cell>__<corner>.passgate.json`.
   GDS and `.mag` are regenerated under `build/` and never committed. The layout name is
   `gatelabs__<cell>`, so Magic's view is `build/cells/<cell>/gatelabs__<cell>.mag`.
 - `src/`: the Rust core — `tech` (layers, rules, templates: the one place for numbers),
@@ -99,10 +101,12 @@ and what is left: `docs/m3.md`.
 - `labs/<lab>/`: the student skeleton and the lab sheet.
 - `tests/cases/`: project-written submissions (reference and damaged); `tests/fixtures/`:
   files taken from elsewhere.
-- `lib/`: Liberty per corner (`gatelabs__tt_027C_1v80.lib`, ...) from our own ngspice runs
-  on the extracted netlists, with state-dependent arcs (`when`/`sdf_cond`) beside the worst-case
-  default arcs and limits derived from max_transition (docs/liberty.md); `make temps`
-  regenerates all nine corners.
+- Liberty: each cell's files in its folder (above), from our own ngspice runs on the
+  extracted netlists, with state-dependent arcs (`when`/`sdf_cond`) beside the worst-case
+  default arcs and limits derived from max_transition (docs/liberty.md). `make temps`
+  regenerates all nine corners; `make temps CELLS=<cell>` rewrites only that cell's files.
+  `make libs` merges them into one library per corner, `build/lib/gatelabs__<corner>.lib`
+  (not committed), for OpenROAD, OpenSTA and the blocks.
 - `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
   cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`); the
   `abutted` variant (`blocks/allcells/run.sh abutted`) places our cells abutting each other

@@ -1,7 +1,38 @@
 # The Liberty files: state-dependent arcs, limits, checks
 
-`lib/gatelabs__<corner>.lib` (nine corners, `make temps`) is written by `src/charz/liberty.rs`
-from our own ngspice runs on the Magic-extracted netlists (models: docs/models.md).
+Each cell's Liberty lives in its own folder, one file per corner:
+`cells/<cell>/<cell>__<corner>.lib` (nine corners, `make temps`), written by
+`src/charz/liberty.rs` from our own ngspice runs on the Magic-extracted netlists (models:
+docs/models.md). Cells without plain logic (tg_1) keep their pass-gate report per corner
+beside it, `cells/<cell>/<cell>__<corner>.passgate.json`.
+
+## One file per cell, merged per corner
+
+A cell file is a whole library named `gatelabs__<cell>__<corner>`: the header every
+library of ours has (units, thresholds, the corner's operating conditions and voltage maps,
+plus VDDL for a cell with that supply, and the table templates of its size), then the
+one cell group. `gatelabs characterize cells/<cell> --all-corners` (or
+`make temps CELLS=<cell>`) rewrites only that cell's files, so work on different cells
+never edits the same file.
+
+Tools that want all cells at a corner (OpenROAD and OpenSTA in the blocks, the tests)
+read `build/lib/gatelabs__<corner>.lib`, made by `make libs` (`gatelabs liberty-merge
+cells/* --out build/lib`, `src/views/cell_libs.rs`) and not committed: the writer's header for the
+union of the cells' supplies and table sizes, then the cell groups sorted by name. That's the
+same text the characterizer writes for all cells at once. The merge checks that each header is
+the writer's (naming file and line if one was hand-edited) and that its one cell is the
+folder's; a cell folder without a corner's file fails the merge, which names every missing file.
+`gatelabs liberty-split build/lib/gatelabs__<corner>.lib` takes a merged library (and a
+`.passgate.json` beside it) apart into the cell folders again.
+
+The committed files were made that way from the merged `lib/` libraries of commit c67b35a,
+without simulating again; merging them gives those nine libraries back byte for byte.
+`tests/views_libs.rs` checks the split still holds. liberty-db reads every cell from the merged
+library and from its own file, and every value (area, leakage, pg_pins, pins, every arc and
+table) must be equal. Splitting the merged library must give the committed files back
+byte for byte, and a copy of a cell file with one table value changed must show up as exactly that
+difference. Both OpenSTA and OpenROAD must read every merged library and every cell file without
+warnings. A merge must name a missing cell file.
 
 ## State-dependent arcs
 
@@ -67,7 +98,7 @@ transitions reach 2.5-3.3 ns at tt. Now, per output and corner:
   rounded down. At tt: cplsum_1 S 0.0884, mux2i_1 Y 0.0887, tgmaj_1 COUT 0.0778,
   xnx2_1 X 0.0836 / XN 0.0839 pF; tg_1 Y has no tables (pass-gate report) and keeps 0.181.
 
-`tests/views_libs.rs` reads every library with liberty-db and checks every transition
+`tests/views_libs.rs` reads every merged library with liberty-db and checks every transition
 table at every index slew up to the related input's max_transition (and at that slew) and
 every index load up to max_capacitance (and at it): none exceeds the output's
 max_transition. A copy with max_capacitance raised to the largest load fails that check.

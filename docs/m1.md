@@ -23,7 +23,7 @@ with our characterizer (`src/charz`), on the same bench and at the same corner. 
   - Input drivers are ideal sources, and their energy is not counted for any cell. HN is driven as an
     ideal complement of H, as in the Liberty runs.
 - **Sources**:
-  - *post-layout*: our committed `lib/gatelabs__tt_027C_1v80.lib`, characterized on the Magic
+  - *post-layout*: each cell's committed `cells/<cell>/<cell>__tt_027C_1v80.lib`, characterized on the Magic
     extraction. That netlist has diffusion areas/perimeters and parasitic C, but no R.
   - *schematic*: our hand-written `.cdl` (transistors only).
   - *kit spice*: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`.
@@ -34,17 +34,17 @@ Bench point: input slew 0.122474 ns, load 0.00952061 pF, tt_027C_1v80.
 
 | cell | source | area (um^2) | devices | worst delay (ns), arc | internal energy mean / max (pJ) | VPWR energy per transition (pJ) |
 |---|---|---|---|---|---|---|
-| mux2i_1 | post-layout (lib/) | 10.01 | 8 | 0.286, S->Y rise | 0.0065 / 0.0370 | 0.0219 |
+| mux2i_1 | post-layout (cells/) | 10.01 | 8 | 0.286, S->Y rise | 0.0065 / 0.0370 | 0.0219 |
 | mux2i_1 | schematic (CDL) | 10.01 | 8 | 0.233, S->Y rise | 0.0036 / 0.0289 | 0.0190 |
 | kit mux2i_1 | kit spice | 10.01 | 10 | 0.252, S->Y rise | 0.0085 / 0.0333 | 0.0239 |
-| xnx2_1 | post-layout (lib/) | 17.52 | 14 | 0.457, A->XN rise | 0.0569 / 0.0735 | 0.0723 |
+| xnx2_1 | post-layout (cells/) | 17.52 | 14 | 0.457, A->XN rise | 0.0569 / 0.0735 | 0.0723 |
 | xnx2_1 | schematic (CDL) | 17.52 | 14 | 0.335, A->XN rise | 0.0340 / 0.0519 | 0.0494 |
 | kit xor2_1 | kit spice | 8.76 | 10 | 0.252, A->X rise | 0.0134 / 0.0292 | 0.0289 |
 | kit xnor2_1 | kit spice | 8.76 | 10 | 0.251, A->Y rise | 0.0127 / 0.0269 | 0.0282 |
-| cplsum_1 | post-layout (lib/) | 8.76 | 8 | 0.270, H->S fall | 0.0140 / 0.0285 | 0.0294 |
+| cplsum_1 | post-layout (cells/) | 8.76 | 8 | 0.270, H->S fall | 0.0140 / 0.0285 | 0.0294 |
 | cplsum_1 | schematic (CDL) | 8.76 | 8 | 0.200, H->S fall | 0.0077 / 0.0218 | 0.0231 |
 | kit xor2_1 | kit spice | 8.76 | 10 | 0.252, A->X rise | 0.0134 / 0.0292 | 0.0289 |
-| tgmaj_1 | post-layout (lib/) | 6.26 | 4 | 0.129, H->COUT rise | -0.0154 / -0.0119 | 0.0000 |
+| tgmaj_1 | post-layout (cells/) | 6.26 | 4 | 0.129, H->COUT rise | -0.0154 / -0.0119 | 0.0000 |
 | tgmaj_1 | schematic (CDL) | 6.26 | 4 | 0.123, H->COUT rise | -0.0154 / -0.0139 | 0.0000 |
 | kit maj3_1 | kit spice | 10.01 | 14 | 0.331, C->X fall | 0.0090 / 0.0207 | 0.0245 |
 

@@ -54,7 +54,7 @@ fa16_1 and fa28_1 (drawn in another branch) join with one line each in `blocks/c
 `fa16_1 4 8` and `fa28_1 4 8`; then `make chains` fills their rows. What the line needs is what
 every cell of ours has once merged: `cells/<cell>/<cell>.cdl` and `.v`, the built
 `build/cells/<cell>/<cell>.{lef,gds}` (`make cells`), and the cell in
-`lib/gatelabs__tt_027C_1v80.lib` and `lib/gatelabs__ss_125C_1v60.lib` (`make temps`), with the pins
+`cells/<cell>/<cell>__tt_027C_1v80.lib` and `<cell>__ss_125C_1v60.lib` (`make temps`; the flow reads them merged, `make libs`), with the pins
 A B CIN SUM COUT (the flow refuses any other set, naming the file). If a chain of fa16_1's TG carry
 fails the simulation for want of drive, `fa16_1 4 8 buffer=sky130_fd_sc_hd__buf_1/<k>` puts a kit
 buffer on the carry after every k bits (block `ripple8_fa16_1_buf<k>`; the buffers count in its
