@@ -364,4 +364,22 @@ mod tests {
         let e = split(&merged, &Corner::new(crate::charz::corner::Process::Ss, 125.0), Path::new("m.lib")).unwrap_err().to_string();
         assert!(e.contains("expected \"gatelabs__ss_125C_1v60\""), "{e}");
     }
+
+    #[test]
+    fn a_cell_file_must_hold_its_folders_cell_under_its_own_library_name() {
+        let corner = Corner::typical();
+        let root = tempfile::tempdir().unwrap();
+        let dir = root.path().join("a_1");
+        std::fs::create_dir_all(&dir).unwrap();
+        let good = cell_library_text("a_1", &corner, &group("gatelabs__a_1", &[])).unwrap();
+        std::fs::write(library_path(&dir, &corner), &good).unwrap();
+        assert_eq!(read_cell_library(&dir, &corner).unwrap().name, "gatelabs__a_1");
+        let other = cell_library_text("a_1", &corner, &group("gatelabs__b_1", &[])).unwrap();
+        std::fs::write(library_path(&dir, &corner), other).unwrap();
+        let e = read_cell_library(&dir, &corner).unwrap_err().to_string();
+        assert!(e.contains("a_1__tt_027C_1v80.lib") && e.contains("expected the one cell gatelabs__a_1, found [gatelabs__b_1]"), "{e}");
+        std::fs::write(library_path(&dir, &corner), good.replace("gatelabs__a_1__tt", "gatelabs__tt")).unwrap();
+        let e = read_cell_library(&dir, &corner).unwrap_err().to_string();
+        assert!(e.contains("library is named \"gatelabs__tt_027C_1v80\""), "{e}");
+    }
 }
