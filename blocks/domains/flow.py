@@ -199,8 +199,8 @@ def band_geometry(def_text, vddl_insts):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--root", default=REPO, help="tree holding build/cells/, cells/ and lib/")
-    ap.add_argument("--lib", default=None, help="our Liberty (default <root>/lib/gatelabs__tt_027C_1v80.lib)")
+    ap.add_argument("--root", default=REPO, help="tree holding build/cells/, build/lib/ and cells/")
+    ap.add_argument("--lib", default=None, help="our Liberty (default <root>/build/lib/gatelabs__tt_027C_1v80.lib, from make libs)")
     ap.add_argument("--work", default=None, help="work folder (default <repo>/build/blocks/domains/<tag>)")
     ap.add_argument("--tag", default="real")
     ap.add_argument("--damage", default=None, metavar="vddl-short|lef-pin[:CELL:PIN]",
@@ -213,7 +213,7 @@ def main():
 
     t_all = time.time()
     root = os.path.abspath(a.root)
-    lib = os.path.abspath(a.lib or f"{root}/lib/gatelabs__tt_027C_1v80.lib")
+    lib = os.path.abspath(a.lib or f"{root}/build/lib/gatelabs__tt_027C_1v80.lib")
     work = os.path.abspath(a.work or f"{REPO}/build/blocks/domains/{a.tag}")
     if os.path.isdir(work):
         shutil.rmtree(work)
