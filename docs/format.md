@@ -274,3 +274,14 @@ less detouring (-2.4 % wire, 3 fewer vias); a fast-growing price (`growth=300`) 
 first share forces early, longer detours and more vias. `bend=0` lengthens wires (zigzags
 cost nothing), `bend=400` straightens them. `met1=0` changes nothing here: four of the five
 scripts already set it, and tg_1 routes the same either way.
+
+## Opening a built cell in Magic
+
+`build/cells/<cell>/gatelabs__<cell>.mag` keeps the full-width implant and marker bands
+(`tech::EDGE_LAYERS`) as Magic mask hints, so the GDS Magic writes back still abuts kit cells.
+Magic 8.3.629, the version here, prints "Mask-hint property number of values is not divisible
+by four. Truncated." once per hint rectangle on load, even for a well-formed property (the kit's
+own `tapvpwrvgnd_1.mag` prints it too). Nothing is truncated: `tests/views_mag.rs` loads every
+built cell, writes GDS from Magic and checks every drawing layer equals ours. Ignore the message;
+do not delete the `MASKHINTS_*` properties, or the cell loses its npc/nsdm/psdm/hvtp bands and
+fails the template check (case `tests/cases/tg_1`, `mag_tight_implants`).
