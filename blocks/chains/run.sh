@@ -2,7 +2,8 @@
 # Ripple-carry chains (blocks/chains/chains.txt): ORFS place & route, sign-off, OpenSTA and
 # post-route ngspice of each block.
 #   blocks/chains/run.sh test       4-bit blocks (make test)
-#   blocks/chains/run.sh all        every width (make chains), then the table of docs/m2_chains.md
+#   blocks/chains/run.sh all        every width (make chains), then the tables of docs/m2_chains.md
+#                                   and the chain table in docs/m2.md
 #   blocks/chains/run.sh damaged    4-bit kit chain routed with S1/S2 swapped, and the 4-bit chain of
 #                                   our first cell with its SUM LEF pin moved: both must be rejected
 # Extra arguments go to flow.py (e.g. --cell fa16_1, --damage lef). Last line: RESULT: PASS|FAIL.
@@ -15,7 +16,7 @@ mode="${1:-test}"; shift || true
 case "$mode" in
   test)    exec "$py" "$here/flow.py" --bits 4 "$@" ;;
   all)     rc=0; "$py" "$here/flow.py" "$@" || rc=$?
-           "$py" "$here/table.py" --write "$repo/docs/m2_chains.md"; exit $rc ;;
+           "$py" "$here/table.py" --write "$repo/docs/m2_chains.md" --write "$repo/docs/m2.md"; exit $rc ;;
   damaged) rc=0; "$py" "$here/flow.py" --bits 4 --cell sky130_fd_sc_hd__fa_1 --damage sum-swap "$@" || rc=$?
            # the first of our cells in the list (if any): its 4-bit chain with the SUM LEF pin moved
            own="$(grep -v '^\s*#' "$here/chains.txt" | awk 'NF && $1 !~ /^sky130_fd_sc_hd__/ {print $1; exit}')"

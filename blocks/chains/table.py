@@ -2,7 +2,8 @@
 """The tables of docs/m2_chains.md from the last runs of blocks/chains/flow.py
 (build/blocks/chains/<block>/summary.json): the chain table (area, CIN -> COUT at 4 and 8 bits,
 delay per bit, energy per addition, per cell of chains.txt) and OpenSTA against the post-route
-simulation. Prints them; with --write replaces the parts of the document between the markers."""
+simulation. Prints them; with --write replaces the parts of each document between the markers
+(docs/m2.md carries the chain table too; src/adderbench/report.rs writes its markers)."""
 import argparse
 import json
 import os
@@ -73,21 +74,26 @@ def sta_table(chains):
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--list", default=f"{HERE}/chains.txt")
-    ap.add_argument("--write", metavar="DOC", help="replace the table in DOC (e.g. docs/m2_chains.md)")
+    ap.add_argument("--write", metavar="DOC", action="append",
+                    help="replace the tables between their markers in DOC (repeatable): docs/m2_chains.md holds "
+                         "both tables, docs/m2.md (written by make adders) the chain table")
     a = ap.parse_args()
     chains = read_chain_list(a.list)
     tables = {"chain": table(chains), "sta": sta_table(chains)}
     if not a.write:
         print("\n".join(tables.values()), end="")
         return 0
-    text = open(a.write).read()
-    for key, (begin, end) in MARKERS.items():
-        if begin not in text or end not in text:
-            sys.exit(f"{a.write}: no table markers {begin} ... {end}")
-        head, rest = text.split(begin, 1)
-        text = head + begin + "\n" + tables[key] + end + rest.split(end, 1)[1]
-    open(a.write, "w").write(text)
-    print(f"tables written into {a.write}")
+    for doc in a.write:
+        text = open(doc).read()
+        found = [k for k, (begin, end) in MARKERS.items() if begin in text and end in text]
+        if not found:
+            sys.exit(f"{doc}: none of the table markers " + ", ".join(b for b, _ in MARKERS.values()))
+        for key in found:
+            begin, end = MARKERS[key]
+            head, rest = text.split(begin, 1)
+            text = head + begin + "\n" + tables[key] + end + rest.split(end, 1)[1]
+        open(doc, "w").write(text)
+        print(f"{', '.join(found)} table{'s' if len(found) > 1 else ''} written into {doc}")
     return 0
 
 

@@ -148,6 +148,30 @@ const SEED_TABLE_1: [(&str, f64, f64, f64, u32); 4] = [
     ("proposed DCVSL-CPL-TG (our fa16_1)", 14.6, 426.0, 6.22, 16),
 ];
 
+/// The ripple-carry chain document beside this report (blocks/chains/table.py writes it).
+const CHAINS_DOC: &str = "m2_chains.md";
+/// The chain table's markers; blocks/chains/table.py writes the same table between the same
+/// markers in this report and in CHAINS_DOC, so a later `make chains` refreshes both.
+const CHAIN_TABLE_BEGIN: &str = "<!-- chain table: begin (blocks/chains/table.py) -->";
+const CHAIN_TABLE_END: &str = "<!-- chain table: end -->";
+
+/// The section pointing at the 4- and 8-bit chains, carrying the chain table as it stands in
+/// `chains_doc` (the text of CHAINS_DOC, if present).
+fn chain_section(chains_doc: Option<&str>) -> String {
+    let table = chains_doc
+        .and_then(|d| d.split_once(CHAIN_TABLE_BEGIN))
+        .and_then(|(_, rest)| rest.split_once(CHAIN_TABLE_END))
+        .map(|(table, _)| table.trim_matches('\n').to_string())
+        .unwrap_or_else(|| format!("(no chain table yet: run `make chains`, which writes {CHAINS_DOC})"));
+    format!(
+        "## Ripple-carry chains (4 and 8 bits, routed by OpenROAD)\n\n\
+         Each full adder in 4- and 8-bit ripple-carry chains, placed and routed, signed off and simulated after routing \
+         (blocks/chains/, `make chains`). How it is run, OpenSTA against the simulation and the times: [{CHAINS_DOC}]({CHAINS_DOC}). \
+         \"CIN->COUT\" is the slower edge of the post-route (RC) simulation; per bit = (8-bit - 4-bit) / 4; area is the cells' area.\n\n\
+         {CHAIN_TABLE_BEGIN}\n{table}\n{CHAIN_TABLE_END}\n"
+    )
+}
+
 /// A quantity read off a result, in SI units.
 type Metric = fn(&PointResult) -> Option<f64>;
 
@@ -287,7 +311,10 @@ pub fn markdown(
     for k in checks {
         writeln!(t, "- {}", step_line(k))?;
     }
-    writeln!(t, "\n## Against VDD\n")?;
+    let chains_doc = report.parent().unwrap_or(Path::new("")).join(CHAINS_DOC);
+    let chains_text = std::fs::read_to_string(&chains_doc).ok();
+    writeln!(t, "\n{}", chain_section(chains_text.as_deref()))?;
+    writeln!(t, "## Against VDD\n")?;
     for temp in crate::charz::corner::TEMPERATURES_C {
         let name = super::SweepPoint::new(Process::Tt, temp, 1.8).name();
         let tag = name.split('_').nth(1).unwrap_or_default();
@@ -299,6 +326,19 @@ pub fn markdown(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn chain_section_carries_the_table_of_the_chain_document() {
+        let doc = format!("# chains\ntext\n{CHAIN_TABLE_BEGIN}\n| cell |\n|---|\n| fa28_1 |\n{CHAIN_TABLE_END}\nmore\n");
+        let s = chain_section(Some(&doc));
+        assert!(s.contains(&format!("{CHAIN_TABLE_BEGIN}\n| cell |\n|---|\n| fa28_1 |\n{CHAIN_TABLE_END}\n")), "{s}");
+        assert!(s.contains("](m2_chains.md)"));
+        assert!(!s.contains("more"));
+        let none = chain_section(None);
+        assert!(none.contains("no chain table yet") && none.contains(CHAIN_TABLE_BEGIN), "{none}");
+        let unmarked = chain_section(Some("# chains without markers\n"));
+        assert!(unmarked.contains("no chain table yet"), "{unmarked}");
+    }
 
     #[test]
     fn four_significant_digits() {
