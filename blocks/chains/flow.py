@@ -16,7 +16,9 @@ Exit 0 on PASS, 1 on FAIL; last line `RESULT: ...`. With --damage the roles flip
 damaged copy is rejected):
   --damage sum-swap   the netlist given to ORFS swaps S1 and S2: the layout signs off against its
                       own netlist, and only the post-route simulation against the model can see it;
-  --damage lef        (our cells) the cell's LEF SUM pin moved off its shape, as for allcells.
+  --damage lef        (our cells) the cell's LEF SUM pin moved off its shape, as for allcells: a
+                      sign-off matter, so the run stops after sign-off (STA and the simulation
+                      of a block that fails LVS would prove nothing and cost minutes in CI).
 """
 import argparse
 import json
@@ -406,7 +408,7 @@ def run_block(root, cell, bits, damage, nproc):
               "damage": note}
     cdls = {} if cell.kit else {cell.name: cell.cdl}
     checks, res, routed = route_and_sign_off(work, design, cfg, nproc, cdls, pex=True)
-    if routed:
+    if routed and damage != "lef":
         vec = vectors(bits)
         expect = verilog_model(work, design, model_netlist, cell, ins, outs, vec, bits)
         adder_ok = expect is not None and all(
@@ -497,7 +499,9 @@ def run_block(root, cell, bits, damage, nproc):
         decisive = ("netgen lvs", "magic drc(full)", "klayout drc", "ngspice tt", "ngspice ss")
         failed = [k for k in decisive if verdict.get(k) is False]
         reached = "netgen lvs" in verdict
-        rejected = reached and bool(failed) and verdict.get("body check on a damaged copy", False)
+        # the sum-swap run also shows the body check failing on a copy with one body cut loose
+        body_seen = damage == "lef" or verdict.get("body check on a damaged copy", False)
+        rejected = reached and bool(failed) and body_seen
         log(f"RESULT: {'PASS' if rejected else 'FAIL'} ({tag}: damaged copy " +
             (f"rejected by {', '.join(failed)})" if rejected else "NOT rejected by sign-off or simulation)"))
         return rejected, report

@@ -107,7 +107,10 @@ def damage_lef(src, dst, macro, pin, cell_w):
     """Move PIN's li1 port off its real shape: all its RECTs are replaced by one 0.17 x 0.34 um
     rectangle (a legal li1 pin) at the nearest spot inside the cell that overlaps neither the
     pin's own shapes nor any other pin or li1 obstruction, so the router happily connects there
-    and the GDS has no li1 under the via (or the wrong one)."""
+    and the GDS has no li1 under the via (or the wrong one). A dense cell may have no such spot
+    where a via could land (fa28_1: every li1 gap is within a via pad of some met1); then the
+    pin goes onto the nearest li1 obstruction (another net of the cell) instead, still clear of
+    its own and every other pin's shapes: the router lands on that net."""
     text = open(src).read()
     pm = re.search(r"(^\s*PIN\s+%s\s*$)(.*?)(^\s*END\s+%s\s*$)" % (pin, pin), text, re.M | re.S)
     if not pm:
@@ -118,10 +121,12 @@ def damage_lef(src, dst, macro, pin, cell_w):
         if om.group(1) != pin and om.group(1) not in POWER_PINS:
             others += _rects(om.group(2))
     obs = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", text, re.M | re.S)
+    obs_li1 = []
     if obs:
         li = re.search(r"LAYER\s+li1\s*;(.*?)(?=LAYER|\Z)", obs.group(1), re.S)
         if li:
-            others += _rects(li.group(1))
+            obs_li1 = _rects(li.group(1))
+            others += obs_li1
     # The moved pin must still be reachable: keep a via's met1 pad (0.29 um) 0.14 um
     # clear of every met1 the LEF declares (obstructions and other pins).
     met1 = []
@@ -129,7 +134,8 @@ def damage_lef(src, dst, macro, pin, cell_w):
         met1 += _rects(block.group(1))
     cx = sum((r[0] + r[2]) / 2 for r in own) / len(own)
     cy = sum((r[1] + r[3]) / 2 for r in own) / len(own)
-    best = None
+    pins_li1 = own + [o for o in others if o not in obs_li1]
+    best, onto_obs = None, None
     w, h, g = 0.17, 0.34, 0.17  # size and clearance (li.3 spacing)
     edge = 0.3  # away from the cell sides, so the via pad never meets a neighbour's metal
     for i in range(int((cell_w - w - 2 * edge) / 0.01) + 1):
@@ -138,18 +144,18 @@ def damage_lef(src, dst, macro, pin, cell_w):
             y0 = 0.34 + j * 0.01
             r = (x0, y0, x0 + w, y0 + h)
             grown = (x0 - g, y0 - g, x0 + w + g, y0 + h + g)
-            if any(_overlap(grown, o) for o in own + others):
-                continue
             mx, my = x0 + w / 2, y0 + h / 2
             pad = (mx - 0.145 - 0.14, my - 0.145 - 0.14, mx + 0.145 + 0.14, my + 0.145 + 0.14)
-            if any(_overlap(pad, m) for m in met1):
+            if any(_overlap(pad, m) for m in met1) or any(_overlap(grown, o) for o in pins_li1):
                 continue
-            cost = abs(x0 + w / 2 - cx) + abs(y0 + h / 2 - cy)
-            if best is None or cost < best[0]:
-                best = (cost, r)
-    if best is None:
-        sys.exit(f"damage: no free spot in {macro} for pin {pin}")
-    r = best[1]
+            cost = (abs(mx - cx) + abs(my - cy), r)
+            if not any(_overlap(grown, o) for o in obs_li1):
+                best = min(best or cost, cost)
+            elif any(_overlap(r, o) for o in obs_li1):
+                onto_obs = min(onto_obs or cost, cost)
+    if best is None and onto_obs is None:
+        sys.exit(f"damage: no spot in {macro} for pin {pin} where a via could land")
+    r = (best or onto_obs)[1]
     port = re.search(r"PORT\s*(.*?)\bEND\b", pm.group(2), re.S)
     body = pm.group(2)[:port.start(1)] + \
         f"\n      LAYER li1 ;\n        RECT {r[0]:.3f} {r[1]:.3f} {r[2]:.3f} {r[3]:.3f} ;\n    " + \
@@ -157,7 +163,8 @@ def damage_lef(src, dst, macro, pin, cell_w):
     out = text[:pm.start(2)] + body + text[pm.end(2):]
     os.makedirs(os.path.dirname(dst), exist_ok=True)
     open(dst, "w").write(out)
-    return f"moved to li1 RECT {r[0]:.3f} {r[1]:.3f} {r[2]:.3f} {r[3]:.3f} (off all its {len(own)} real shapes)"
+    where = "" if best else ", onto a li1 obstruction of another net"
+    return f"moved to li1 RECT {r[0]:.3f} {r[1]:.3f} {r[2]:.3f} {r[3]:.3f} (off all its {len(own)} real shapes{where})"
 
 
 
