@@ -20,4 +20,4 @@ stage "allcells block with a damaged LEF (must be rejected)" bash blocks/allcell
 stage "allcells block, our cells abutting each other" bash blocks/allcells/run.sh abutted
 stage "allcells block abutting, one NPC band moved (must be rejected)" bash blocks/allcells/run.sh abutted-damaged
 stage "4-bit ripple-carry chains (OpenROAD, sign-off, STA, post-route ngspice)" bash blocks/chains/run.sh test
-stage "4-bit chain routed with swapped sums (must be rejected)" bash blocks/chains/run.sh damaged
+stage "4-bit chains damaged: kit chain with swapped sums, fa28_1 chain with a moved LEF pin (must be rejected)" bash blocks/chains/run.sh damaged

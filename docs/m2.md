@@ -168,6 +168,19 @@ Beside it, as context only, the seed's Table 1: **0.18 um CMOS, HSPICE**, 1.8 V,
 - timestep cplsum_1: 20.00 ps -> 236.8 ps, 10.00 ps -> 236.5 ps; halving changes the worst delay by 0.104 %; sweep step 20.00 ps
 - timestep tgmaj_1: 20.00 ps -> 76.87 ps, 10.00 ps -> 77.36 ps; halving changes the worst delay by 0.631 %; sweep step 20.00 ps
 
+## Ripple-carry chains (4 and 8 bits, routed by OpenROAD)
+
+Each full adder in 4- and 8-bit ripple-carry chains, placed and routed, signed off and simulated after routing (blocks/chains/, `make chains`). How it is run, OpenSTA against the simulation and the times: [m2_chains.md](m2_chains.md). "CIN->COUT" is the slower edge of the post-route (RC) simulation; per bit = (8-bit - 4-bit) / 4; area is the cells' area.
+
+<!-- chain table: begin (blocks/chains/table.py) -->
+| cell | corner | area 4 / 8 bits (um^2, cells) | CIN->COUT 4 bits (ps) | CIN->COUT 8 bits (ps) | per bit (ps) | energy per addition 4 / 8 bits (fJ) | OpenSTA CIN->COUT 4 / 8 bits (ps) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1756 | 3553 | 449 | 175 / 355 | 1580 / 3162 |
+| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
+| fa28_1 | tt | 85.1 / 170.2 | 1479 | 2984 | 376 | 166 / 373 | 1407 / 2824 |
+| fa28_1 | ss | 85.1 / 170.2 | 2273 | 4602 | 582 | 133 / 299 | 2184 / 4395 |
+<!-- chain table: end -->
+
 ## Against VDD
 
 ![delay, power and PDP against VDD at -40 C](m2/vdd_n40C.png)

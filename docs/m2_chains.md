@@ -2,7 +2,8 @@
 
 An adder cell is judged by how it behaves when a real router has wired it into a chain: 4- and
 8-bit ripple-carry adders, placed and routed by OpenROAD, signed off, then simulated after routing.
-The chains live in `blocks/chains/` (issue 14); the lead merges this section into `docs/m2.md`.
+The chains live in `blocks/chains/` (issue 14). `make chains` writes the tables below and copies the
+chain table into `docs/m2.md` (its section "Ripple-carry chains", whose markers `make adders` keeps).
 
 ## What is run, per block
 
@@ -31,11 +32,20 @@ Before simulating, every transistor body in the extracted netlists must sit on a
 extraction (RC extraction in the same Magic session as the DRC) once left the n-channel bodies of
 ripple8_fa_1 on a floating net, and ngspice then showed every output stuck high.
 
-A damaged copy must be rejected: the 4-bit kit chain routed with S1 and S2 swapped signs off against
-its own netlist, so only the post-route simulation against the model can catch it (it does: 106
-outputs differ at tt and at ss); the same run cuts one body loose in a copy of the extracted netlist
-and the body check must flag it. With our cells, the 4-bit chain of the first of them is also run
-with its SUM LEF pin moved off its shape (allcells' damage).
+Damaged copies must be rejected (`blocks/chains/run.sh damaged`, in `make test`):
+
+- the 4-bit kit chain routed with S1 and S2 swapped signs off against its own netlist, so only the
+  post-route simulation against the model can catch it (it does: 106 outputs differ at tt and at
+  ss); the same run cuts one body loose in a copy of the extracted netlist and the body check must
+  flag it;
+- the 4-bit chain of the first of our cells in `chains.txt` (fa28_1) routed with its SUM LEF pin
+  moved off its shapes (`blockflow.damage_lef`, as blocks/allcells does). fa28_1 is dense: no li1
+  gap in it is clear of every li1 shape and also far enough from all met1 for a via pad, so the pin
+  goes onto the nearest li1 obstruction (another net of the cell, at 0.55-0.72 x 1.19-1.53 um) with
+  its via pad still clear. The router routes it without a violation, Magic and the kit deck find
+  0 errors, and netgen rejects it: "Top level cell failed pin matching" (measured; the simulation of
+  that run, while it still ran, had 428 outputs wrong at tt and at ss). This run stops after
+  sign-off: a block that fails LVS needs no STA or simulation.
 
 ## Chain table
 
@@ -48,17 +58,27 @@ Area is the cells' area (n x the adder, plus buffers if any), not the die. Writt
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1756 | 3553 | 449 | 175 / 355 | 1580 / 3162 |
 | sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
+| fa28_1 | tt | 85.1 / 170.2 | 1479 | 2984 | 376 | 166 / 373 | 1407 / 2824 |
+| fa28_1 | ss | 85.1 / 170.2 | 2273 | 4602 | 582 | 133 / 299 | 2184 / 4395 |
 <!-- chain table: end -->
 
-fa16_1 and fa28_1 (drawn in another branch) join with one line each in `blocks/chains/chains.txt`:
-`fa16_1 4 8` and `fa28_1 4 8`; then `make chains` fills their rows. What the line needs is what
-every cell of ours has once merged: `cells/<cell>/<cell>.cdl` and `.v`, the built
+fa28_1 (28-transistor mirror adder) is 17 sites against fa_1's 16, so its chains are 6 % larger.
+Its carry is faster: the falling carry, the slower edge of both, takes 376 ps per bit at tt against
+fa_1's 449 (-16 %) and 582 against 739 ps at ss (-21 %); 8 bits 2984 against 3553 ps at tt. Energy
+per addition is about the same: 5 % lower at 4 bits, 5-6 % higher at 8 bits (random vectors).
+Both chains are correct on every vector at both corners.
+
+fa16_1 is not in the list: it was withdrawn to `wip/` until it switches at ss -40 C (another branch
+is reviving it). It joins with one line in `blocks/chains/chains.txt`, `fa16_1 4 8`, and then
+`make chains` fills its rows here and in docs/m2.md; nothing else changes. What the line needs is what
+every cell of ours has: `cells/<cell>/<cell>.cdl` and `.v`, the built
 `build/cells/<cell>/<cell>.{lef,gds}` (`make cells`), and the cell in
 `lib/gatelabs__tt_027C_1v80.lib` and `lib/gatelabs__ss_125C_1v60.lib` (`make temps`), with the pins
 A B CIN SUM COUT (the flow refuses any other set, naming the file). If a chain of fa16_1's TG carry
 fails the simulation for want of drive, `fa16_1 4 8 buffer=sky130_fd_sc_hd__buf_1/<k>` puts a kit
 buffer on the carry after every k bits (block `ripple8_fa16_1_buf<k>`; the buffers count in its
-area); the smallest k that passes is the fewest buffers.
+area); the smallest k that passes is the fewest buffers. Put its line after fa28_1's to keep the
+moved-LEF-pin damage on fa28_1 (the first of our cells), or the damage moves to fa16_1.
 
 ## Times
 
@@ -70,8 +90,10 @@ the 8-bit blocks run in `make chains` (see the README).
 
 ## OpenSTA against the post-route simulation
 
-OpenSTA reads the kit's Liberty (tt_025C_1v80; at ss the kit's nearest, ss_100C_1v60, as the kit has
-no 125 C library) and OpenRCX's SPEF; ngspice runs on Magic's flat extraction at 27 C / 125 C.
+OpenSTA reads OpenRCX's SPEF and the cell's Liberty: for fa_1 the kit's (tt_025C_1v80; at ss the
+kit's nearest, ss_100C_1v60, as the kit has no 125 C library), for fa28_1 ours
+(gatelabs__tt_027C_1v80, gatelabs__ss_125C_1v60: the simulation's own corners). ngspice runs on
+Magic's flat extraction at 27 C / 125 C.
 Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COUT, ps:
 
 <!-- sta table: begin (blocks/chains/table.py) -->
@@ -85,9 +107,29 @@ Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COU
 | ripple8_fa_1 | tt | fall | 3553 | 3468 | 3162 | -11.0 % |
 | ripple8_fa_1 | ss | rise | 3376 | 2969 | 2845 | -15.7 % |
 | ripple8_fa_1 | ss | fall | 5838 | 5846 | 7061 | +20.9 % |
+| ripple4_fa28_1 | tt | rise | 1185 | 1007 | 938 | -20.8 % |
+| ripple4_fa28_1 | tt | fall | 1479 | 1394 | 1407 | -4.9 % |
+| ripple4_fa28_1 | ss | rise | 1934 | 1695 | 1587 | -18.0 % |
+| ripple4_fa28_1 | ss | fall | 2273 | 2187 | 2184 | -3.9 % |
+| ripple8_fa28_1 | tt | rise | 2414 | 2052 | 1896 | -21.5 % |
+| ripple8_fa28_1 | tt | fall | 2984 | 2812 | 2824 | -5.4 % |
+| ripple8_fa28_1 | ss | rise | 3953 | 3464 | 3216 | -18.6 % |
+| ripple8_fa28_1 | ss | fall | 4602 | 4423 | 4395 | -4.5 % |
 <!-- sta table: end -->
 
-Both edges differ by more than 15 % somewhere, for two separate reasons:
+**fa28_1 (our Liberty).** The falling carry agrees within 3.9-5.4 %. The rising carry is 18-22 %
+slower in the RC simulation than OpenSTA says, and the cause is measured: against the C-only
+extraction of the same routed block OpenSTA is within 6.4-7.6 % (4 bits: tt 938 against 1007 ps,
+ss 1587 against 1695 ps; 8 bits: 1896 / 2052, 3216 / 3464), and the RC extraction is 17.6 % (tt) and
+14.1 % (ss) slower than the C-only one on the rising carry at both widths, 3-6 % on the falling one.
+Our Liberty is characterized on each cell's C-only extraction (`pex_spice`, src/views/cell.rs), so
+the resistance `extresist` puts into the cells' own poly and li1 is in neither the Liberty table
+nor OpenRCX's SPEF (which holds only the routed wires); as for fa_1, it shows on the rising carry
+and hardly on the falling one (which part of the cell carries it was not measured). A Liberty
+characterized on the RC extraction would close most of the gap; that is a change to the
+characterizer (and `make temps`), not to this flow, and was not made here.
+
+**fa_1 (the kit's Liberty).** Both edges differ by more than 15 % somewhere, for two separate reasons:
 
 - **Wire and terminal resistance** (rising edge): the RC extraction is 19-20 % slower than the
   C-only one on the rising carry at tt (4 bits: 1071 against 898 ps) and 13-14 % at ss, and within
