@@ -20,7 +20,7 @@ Run the tests (what CI runs through `.ci/run`):
 build already done, shared machine) before the chains were added: integration tests 550 s
 (the grader cases 419 s of it: every shifter lab runs its 45-point contention sweep), every
 cell built 3 s, the OpenROAD block and its damaged copy 32 s and 30 s; the chain stages below
-add about 5 minutes.
+add about 12.5 minutes (748 s at load 13-18, with fa28_1).
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make block` (the OpenROAD block), `make temps` (Liberty for
@@ -39,14 +39,15 @@ model (`docs/m2_chains.md`; per-block numbers in `blocks/chains/<block>/report.t
 of our cells is one line, e.g. `fa16_1 4 8` (`buffer=sky130_fd_sc_hd__buf_1/2` adds a kit buffer on
 the carry every 2 bits, for a carry that does not restore the level).
 
-`make test` runs the 4-bit chains and a damaged copy (the 4-bit kit chain routed with two sum
-outputs swapped; with our cells also a moved LEF pin) that must be rejected; the 8-bit chains are
-in `make chains` only. Measured pinned to two cores (`taskset -c 0,1`):
-the 4-bit kit chain took 147 s and its damaged copy 139 s on a quiet machine (189 s and 219 s
-under load), `make chains` (4 and 8 bits) 431 s, of which ripple8_fa_1 308 s (491 s under load).
-With fa16_1 and fa28_1 listed, the 4-bit blocks and damaged copies add about 13-16 minutes to
-`make test`; the three 8-bit blocks would add 15-25 more, too close to CI's hour, so they stay in
-`make chains`.
+`make test` runs the 4-bit chains (kit fa_1 and our fa28_1) and two damaged copies that must be
+rejected: the 4-bit kit chain routed with two sum outputs swapped (caught by the simulation) and the
+4-bit fa28_1 chain with its SUM LEF pin moved (caught by LVS). The 8-bit chains are in `make chains`
+only. Measured pinned to two cores (`taskset -c 0,1`) on the shared machine at load 13-18 (of 8
+cores): the 4-bit stage 433 s (ripple4_fa_1 211 s, ripple4_fa28_1 221 s), the damaged stage 315 s
+(231 s + 83 s); fa28_1 added 304 s of it to `make test` (at load ~20: 501 s + 115 s). The 4-bit
+kit chain and its damaged copy took 147 s and 139 s on a quiet machine. The 8-bit blocks, on two
+cores at load ~20: ripple8_fa_1 674 s (308 s quiet), ripple8_fa28_1 774 s; they stay in
+`make chains`. fa16_1 joins with one line, `fa16_1 4 8` (`docs/m2_chains.md`).
 
 ## For course staff: the M1 labs
 

@@ -82,11 +82,22 @@ moved-LEF-pin damage on fa28_1 (the first of our cells), or the damage moves to 
 
 ## Times
 
-Pinned to two cores (`taskset -c 0,1`), per block: ripple4_fa_1 122-189 s (ORFS 70-115 s, most of
-it global and detailed routing; ngspice 70-150 s, tt and ss side by side), ripple8_fa_1 308-491 s
-(ngspice 220-300 s: twice the outputs and twice the vector period), the damaged 4-bit run 139-219 s.
-The spread is the shared machine's load. `make test` runs the 4-bit blocks and the damaged copies;
-the 8-bit blocks run in `make chains` (see the README).
+Pinned to two cores (`taskset -c 0,1`), per block; the spread is the shared machine's load (8 cores,
+load average given).
+
+| block | quiet | load 13-18 | load ~20 |
+|---|---|---|---|
+| ripple4_fa_1 | 122-147 s | 211 s | 528 s (cores 2,3) |
+| ripple4_fa28_1 | - | 221 s | 501 s |
+| ripple8_fa_1 | 308 s | - | 674 s (cores 2,3) |
+| ripple8_fa28_1 | - | - | 774 s (cores 2,3) |
+| ripple4_fa_1, S1/S2 swapped | 139 s | 231 s | 555 s |
+| ripple4_fa28_1, SUM LEF pin moved (stops after sign-off) | - | 83 s | 115 s |
+
+Most of a block is ORFS (70-146 s, most of it global and detailed routing) and the two 103-vector
+ngspice runs on the RC extraction (tt and ss side by side, 85-300 s). `make test` runs the 4-bit
+blocks (433 s at load 13-18) and the damaged copies (315 s); the 8-bit blocks run in `make chains`
+(see the README).
 
 ## OpenSTA against the post-route simulation
 
