@@ -5,7 +5,7 @@ MACRO gatelabs__xnx8_1
     CLASS CORE  ;
     FOREIGN gatelabs__xnx8_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 3.680 BY 2.720 ;
+    SIZE 4.140 BY 2.720 ;
     SYMMETRY X Y ;
     SITE unithd ;
     PIN A
@@ -13,29 +13,20 @@ MACRO gatelabs__xnx8_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.675 0.255 0.845 0.585 ;
-                RECT 0.675 2.135 0.845 2.465 ;
-                RECT 1.395 1.195 1.565 1.525 ;
-                RECT 2.835 1.195 3.005 1.525 ;
-                RECT 0.675 0.255 0.845 0.595 ;
-                RECT 0.195 0.425 0.845 0.595 ;
-                RECT 0.195 0.425 0.365 2.295 ;
-                RECT 0.195 2.125 0.605 2.295 ;
-                RECT 0.435 2.125 0.605 2.465 ;
-                RECT 0.435 2.295 0.845 2.465 ;
-                RECT 0.675 0.425 0.845 0.935 ;
-                RECT 0.675 0.765 1.565 0.935 ;
-                RECT 1.395 0.765 1.565 1.445 ;
-                RECT 1.395 1.275 1.565 1.615 ;
-                RECT 2.835 1.275 3.005 1.615 ;
-                RECT 1.395 1.445 1.565 1.615 ;
-                RECT 2.835 1.445 3.005 1.615 ;
-                RECT 0.605 2.135 0.675 2.295 ;
-                RECT 0.605 2.135 0.675 2.465 ;
+                RECT 2.595 0.255 2.765 0.585 ;
+                RECT 0.915 1.195 1.085 1.525 ;
+                RECT 3.315 1.195 3.485 1.525 ;
+                RECT 2.595 0.255 2.765 0.595 ;
+                RECT 2.595 0.425 2.765 0.595 ;
+                RECT 3.315 1.275 3.485 1.445 ;
+                RECT 0.915 1.275 1.085 1.445 ;
             LAYER met1 ;
-                RECT 1.410 1.460 2.990 1.600 ;
-                RECT 1.335 1.415 1.625 1.645 ;
-                RECT 2.775 1.415 3.065 1.645 ;
+                RECT 2.610 0.440 2.750 1.430 ;
+                RECT 2.610 1.290 3.470 1.430 ;
+                RECT 0.930 1.290 2.750 1.430 ;
+                RECT 2.535 0.395 2.825 0.625 ;
+                RECT 3.255 1.245 3.545 1.475 ;
+                RECT 0.855 1.245 1.145 1.475 ;
         END
     END A
     PIN B
@@ -43,39 +34,14 @@ MACRO gatelabs__xnx8_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.635 0.255 1.805 0.585 ;
-                RECT 1.635 2.135 1.805 2.465 ;
-                RECT 0.915 1.195 1.085 1.525 ;
-                RECT 2.355 1.195 2.525 1.525 ;
-                RECT 1.635 0.255 1.805 0.595 ;
-                RECT 0.915 1.105 1.085 1.445 ;
-                RECT 2.355 1.105 2.525 1.445 ;
-                RECT 0.675 1.105 1.085 1.275 ;
-                RECT 0.675 1.105 0.845 1.785 ;
-                RECT 0.675 1.615 1.085 1.785 ;
-                RECT 0.915 1.615 1.085 1.955 ;
-                RECT 0.915 1.785 1.805 1.955 ;
-                RECT 1.635 1.785 1.805 2.465 ;
-                RECT 1.635 0.425 1.805 0.595 ;
-                RECT 0.915 1.105 1.085 1.275 ;
-                RECT 2.355 1.105 2.525 1.275 ;
-                RECT 0.845 1.195 0.915 1.525 ;
-                RECT 0.915 1.525 1.085 1.615 ;
-                RECT 0.845 1.105 0.915 1.445 ;
-                RECT 0.845 1.525 0.915 1.615 ;
-            LAYER met1 ;
-                RECT 1.650 0.440 1.790 0.920 ;
-                RECT 1.410 0.780 1.790 0.920 ;
-                RECT 1.410 0.780 1.550 1.090 ;
-                RECT 0.930 0.950 1.550 1.090 ;
-                RECT 0.930 0.950 1.070 1.260 ;
-                RECT 1.650 0.780 2.750 0.920 ;
-                RECT 2.610 0.780 2.750 1.260 ;
-                RECT 2.370 1.120 2.750 1.260 ;
-                RECT 1.575 0.395 1.865 0.625 ;
-                RECT 0.885 1.045 1.115 1.335 ;
-                RECT 2.295 1.075 2.585 1.305 ;
-                RECT 2.585 1.075 2.610 1.260 ;
+                RECT 3.555 0.255 3.725 0.585 ;
+                RECT 1.395 1.195 1.565 1.525 ;
+                RECT 2.835 1.195 3.005 1.525 ;
+                RECT 3.555 0.255 3.725 0.935 ;
+                RECT 2.835 0.765 3.725 0.935 ;
+                RECT 2.835 0.765 3.005 1.445 ;
+                RECT 1.395 0.765 3.005 0.935 ;
+                RECT 1.395 0.765 1.565 1.445 ;
         END
     END B
     PIN VGND
@@ -84,7 +50,7 @@ MACRO gatelabs__xnx8_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 3.680 0.240 ;
+                RECT 0.000 -0.240 4.140 0.240 ;
         END
     END VGND
     PIN VNB
@@ -92,7 +58,7 @@ MACRO gatelabs__xnx8_1
         USE GROUND ;
         PORT
             LAYER pwell ;
-                RECT 0.000 0.000 3.680 1.015 ;
+                RECT 0.000 0.000 4.140 1.015 ;
         END
     END VNB
     PIN VPB
@@ -100,7 +66,7 @@ MACRO gatelabs__xnx8_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 3.870 2.910 ;
+                RECT -0.190 1.305 4.330 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -109,7 +75,7 @@ MACRO gatelabs__xnx8_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 3.680 2.960 ;
+                RECT 0.000 2.480 4.140 2.960 ;
         END
     END VPWR
     PIN X
@@ -117,20 +83,25 @@ MACRO gatelabs__xnx8_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.115 0.255 2.285 0.585 ;
-                RECT 1.155 2.135 1.325 2.465 ;
-                RECT 2.115 0.255 2.285 0.595 ;
-                RECT 1.155 2.125 1.325 2.465 ;
-                RECT 2.115 0.425 2.285 0.595 ;
-                RECT 1.155 2.125 1.325 2.295 ;
+                RECT 0.675 0.255 0.845 0.585 ;
+                RECT 0.195 2.135 0.365 2.465 ;
+                RECT 1.875 1.195 2.045 1.525 ;
+                RECT 0.675 0.255 0.845 0.935 ;
+                RECT 0.195 2.125 0.365 2.465 ;
+                RECT 2.115 1.275 2.285 1.785 ;
+                RECT 1.875 1.275 2.285 1.445 ;
+                RECT 0.675 0.765 0.845 0.935 ;
+                RECT 0.195 2.125 0.365 2.295 ;
+                RECT 2.115 1.615 2.285 1.785 ;
+                RECT 2.045 1.275 2.115 1.525 ;
             LAYER met1 ;
-                RECT 2.130 0.440 3.470 0.580 ;
-                RECT 3.330 0.440 3.470 1.940 ;
-                RECT 2.850 1.800 3.470 1.940 ;
-                RECT 2.850 1.800 2.990 2.280 ;
-                RECT 1.170 2.140 2.990 2.280 ;
-                RECT 2.055 0.395 2.345 0.625 ;
-                RECT 1.095 2.095 1.385 2.325 ;
+                RECT 0.690 0.780 0.830 1.090 ;
+                RECT 0.210 0.950 0.830 1.090 ;
+                RECT 0.210 0.950 0.350 2.280 ;
+                RECT 0.210 1.630 2.270 1.770 ;
+                RECT 0.645 0.705 0.875 0.995 ;
+                RECT 0.135 2.095 0.425 2.325 ;
+                RECT 2.055 1.585 2.345 1.815 ;
         END
     END X
     PIN XN
@@ -138,54 +109,48 @@ MACRO gatelabs__xnx8_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.155 0.255 1.325 0.585 ;
-                RECT 2.115 2.135 2.285 2.465 ;
-                RECT 1.155 0.255 1.325 0.595 ;
-                RECT 2.115 1.785 2.285 2.465 ;
-                RECT 1.155 0.425 1.325 0.595 ;
-                RECT 2.115 1.785 2.285 1.955 ;
+                RECT 3.075 0.255 3.245 0.585 ;
+                RECT 1.635 2.135 1.805 2.465 ;
+                RECT 0.435 1.195 0.605 1.525 ;
+                RECT 3.075 0.255 3.245 0.595 ;
+                RECT 1.635 2.125 1.805 2.465 ;
+                RECT 1.635 1.785 1.805 2.295 ;
+                RECT 0.435 1.785 1.805 1.955 ;
+                RECT 0.435 1.275 0.605 1.955 ;
+                RECT 3.075 0.425 3.245 0.595 ;
+                RECT 1.635 2.125 1.805 2.295 ;
             LAYER met1 ;
-                RECT 0.930 0.440 1.310 0.580 ;
-                RECT 0.930 0.440 1.070 0.750 ;
-                RECT 0.450 0.610 1.070 0.750 ;
-                RECT 0.450 0.610 0.590 1.430 ;
-                RECT 0.210 1.290 0.590 1.430 ;
-                RECT 0.210 1.290 0.350 1.940 ;
-                RECT 0.210 1.800 2.270 1.940 ;
-                RECT 1.095 0.395 1.385 0.625 ;
-                RECT 2.055 1.755 2.345 1.985 ;
-                RECT 1.070 0.440 1.095 0.625 ;
-                RECT 1.070 0.610 1.095 0.625 ;
+                RECT 3.090 0.440 3.230 1.090 ;
+                RECT 3.090 0.950 3.950 1.090 ;
+                RECT 3.810 0.950 3.950 2.280 ;
+                RECT 1.650 2.140 3.950 2.280 ;
+                RECT 3.015 0.395 3.305 0.625 ;
+                RECT 1.575 2.095 1.865 2.325 ;
         END
     END XN
     OBS
         LAYER li1 ;
-            RECT 2.595 0.255 2.765 0.585 ;
-            RECT 3.075 0.255 3.245 0.585 ;
-            RECT 2.595 2.135 2.765 2.465 ;
-            RECT 3.075 2.135 3.245 2.465 ;
-            RECT 1.875 1.195 2.045 1.525 ;
-            RECT 0.000 -0.085 3.680 0.085 ;
-            RECT 0.000 2.635 3.680 2.805 ;
-            RECT 2.595 0.255 2.765 0.935 ;
-            RECT 2.595 0.765 3.485 0.935 ;
-            RECT 3.315 0.765 3.485 1.955 ;
-            RECT 2.595 1.785 3.485 1.955 ;
-            RECT 2.595 1.785 2.765 2.465 ;
-            RECT 1.875 0.765 2.765 0.935 ;
-            RECT 1.875 0.765 2.045 1.445 ;
-            RECT 3.075 -0.085 3.245 0.425 ;
-            RECT 3.075 2.295 3.245 2.805 ;
+            RECT 0.195 0.255 0.365 0.925 ;
+            RECT 1.635 0.255 1.805 0.585 ;
+            RECT 0.675 2.135 0.845 2.465 ;
+            RECT 2.115 2.135 2.285 2.465 ;
+            RECT 0.000 -0.085 4.140 0.085 ;
+            RECT 0.000 2.635 4.140 2.805 ;
+            RECT 0.195 -0.085 0.365 0.595 ;
+            RECT 0.195 -0.085 1.805 0.085 ;
+            RECT 1.635 -0.085 1.805 0.425 ;
+            RECT 0.675 2.295 0.845 2.805 ;
+            RECT 0.675 2.635 2.285 2.805 ;
+            RECT 2.115 2.295 2.285 2.805 ;
         LAYER mcon ;
-            RECT 1.395 1.445 1.565 1.615 ;
-            RECT 2.835 1.445 3.005 1.615 ;
-            RECT 1.635 0.425 1.805 0.595 ;
-            RECT 0.915 1.105 1.085 1.275 ;
-            RECT 2.355 1.105 2.525 1.275 ;
-            RECT 2.115 0.425 2.285 0.595 ;
-            RECT 1.155 2.125 1.325 2.295 ;
-            RECT 1.155 0.425 1.325 0.595 ;
-            RECT 2.115 1.785 2.285 1.955 ;
+            RECT 2.595 0.425 2.765 0.595 ;
+            RECT 3.315 1.275 3.485 1.445 ;
+            RECT 0.915 1.275 1.085 1.445 ;
+            RECT 3.075 0.425 3.245 0.595 ;
+            RECT 1.635 2.125 1.805 2.295 ;
+            RECT 0.675 0.765 0.845 0.935 ;
+            RECT 0.195 2.125 0.365 2.295 ;
+            RECT 2.115 1.615 2.285 1.785 ;
     END
 END gatelabs__xnx8_1
 END LIBRARY

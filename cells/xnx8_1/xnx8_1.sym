@@ -1,20 +1,17 @@
-# xnx8_1: XOR-XNOR module, X = A xor B and XN = !(A xor B). An inverter makes AN = !A;
-# each output is then a 2:1 selection of full-swing signals by pass devices, with an n and
-# a p device driving it at every input state (no node waits at VDD - Vtn or |Vtp|):
-#   X:  B = 1 passes AN (nfet gated B), B = 0 passes A (pfet gated B);
-#       A = 0 passes B through the transmission gate (nfet gated AN, pfet gated A).
-#   XN: B = 1 passes A (nfet gated B), B = 0 passes AN (pfet gated B);
-#       A = 1 passes B through the transmission gate (nfet gated A, pfet gated AN).
-# Ten devices. The earlier nine-device cell (pass nfets, pfet stack, feedback pfet,
-# inverter, nfet stack) needed 9 sites: its n devices form two unconnected diffusion
-# graphs (docs/m2_cells.md). Here both graphs are one path with the same gate order,
-# B A AN B A, so each kind is one diffusion run of five gates. Every net but the rails
-# joins n and p terminals, and no li1 crosses the row of gate contacts between them, so
-# one empty gate column at the left (8 sites, not 7) gives the routing room to cross:
-# n: A-[B]-XN-[A]-B-[AN]-X-[B]-AN-[A]-VGND
-# p: A-[B]-X-[A]-B-[AN]-XN-[B]-AN-[A]-VPWR
+# xnx8_1: XOR-XNOR module, X = A xor B and XN = !(A xor B) from A and B alone (no input
+# inverters). XN: two pass nfets (B passes A, A passes B) drive its 0s; a pfet stack A.B
+# drives its 1 when A = B = 0; when A = B = 1 the pass nfets only lift XN to VDD - Vtn
+# (about 0.78 V at ss -40 C 1.60 V), so a feedback pfet gated by X finishes the 1.
+# X = !XN comes from an inverter, and an nfet stack A.B pulls X low directly when
+# A = B = 1: without it X fell only as fast as an inverter whose input sits at VDD - Vtn,
+# near its switching point, and the feedback pfet waited on X, so at ss -40 C X missed
+# the characterizer's window from 9.5 fF on. Nine devices; both outputs swing rail to rail.
+# n: the X inverter and the A.B stack sharing X, VGND-[XN]-X-[A]-N-[B]-VGND; one pitch
+#    apart the pass pair A-[B]-XN-[A]-B.
+# p: the X inverter and the A.B stack sharing VPWR, X-[XN]-VPWR-[A]-M-[B]-XN, and the
+#    feedback pfet XN-[X]-VPWR (no wider than the pass nfets, which win while XN falls).
 cell gatelabs__xnx8_1
 template unithd
 pins A:in B:in X:out XN:out
-strip n w=0.52 : . . A B XN A B AN X B AN A VGND
-strip p w=0.64 : . . A B X A B AN XN B AN A VPWR
+strip n w=0.52 : VGND XN@0.65 X A ~N B VGND . . . A B XN A B
+strip p w=0.64 : X XN@0.50 VPWR A@0.75 ~M B@0.75 XN X@0.52 VPWR
