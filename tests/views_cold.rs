@@ -11,7 +11,8 @@ use std::path::PathBuf;
 mod views_support;
 use views_support::root;
 
-/// The cells whose internal nodes swing only to VDD - Vtn before restoration.
+/// The cells whose internal nodes swing only to VDD - Vtn before restoration (ha_1 as first
+/// drawn; its 10-site redraw passes full-swing signals but keeps pass outputs).
 const PASS_CELLS: [&str; 3] = ["xnx8_1", "ha_1", "cplsum_1"];
 
 #[test]

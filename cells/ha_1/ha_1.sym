@@ -1,8 +1,9 @@
 # ha_1: half adder, SUM = A xor B, COUT = A.B, from a ten-device XOR-XNOR module plus
 # three devices. The module (not xnx8_1's): an inverter makes AN = !A; SUM and XN are
-# each a pass-device selection of the full-swing signals A, AN and B, with an n and a p device driving them at every
-# input state (no node waits at VDD - Vtn, which at ss -40 C had SUM, and COUT behind
-# it, miss the characterizer's window in the earlier cell):
+# each a pass-device selection of the full-swing signals A, AN and B, with an n and a
+# p device driving them at every input state (no node waits at VDD - Vtn, which at
+# ss -40 C had SUM, and COUT behind it, miss the characterizer's window in the earlier
+# cell):
 #   SUM: B = 1 passes AN, B = 0 passes A; A = 0 passes B (transmission gate AN / A).
 #   XN:  B = 1 passes A, B = 0 passes AN; A = 1 passes B (transmission gate A / AN).
 # COUT = XN ? A : 0: a transmission gate (nfet XN, pfet SUM) passes A while A = B, an

@@ -8,14 +8,16 @@ LEF; delays are the worst `cell_rise` / `cell_fall` at the datasheet point (inpu
 ss 125 C 1.60 V on the extracted netlist with parasitic C. Every delivered cell signs off
 (Magic `drc(full)` and the kit deck between taps and in the abutment array, LVS unique
 match, no XOR-equal kit cell) and passes its lab's grader cases, whose simulation runs
-every input vector on the R+C extraction at tt 27 C and ss 125 C. All three characterize
-without failure at all nine corners (`make temps`); `tests/views_cold.rs` keeps them
+every input vector on the R+C extraction at tt 27 C and ss 125 C. All three characterized
+without failure at all nine corners (`make temps`) as committed before ha_1 was redrawn at
+10 sites; the new ha_1 was characterized into `build/` at ss -40 / 27 / 125 C, tt 27 C and
+ff -40 / 27 / 125 C without failure, and its Liberty in `lib/` waits for `make temps`; `tests/views_cold.rs` keeps them
 checked at ss -40 C.
 
 | cell | devices | sites | goal | worst delay tt / ss (ns) | swing |
 |---|---|---|---|---|---|
 | xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.36 / 0.51 (A->XN rise / B->X rise; were 0.35 / 0.92) | full at both corners |
-| ha_1 | 12 | 11 | <= 10 (missed, see below) | 0.35 / 0.51 (A->SUM fall; were 0.42 / 1.15) | full at both corners |
+| ha_1 | 13 | 10 | <= 10 | 0.24 / 0.32 (B->SUM rise / A->COUT rise; were 0.35 / 0.51 as 12 devices, 11 sites) | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
 | fa16_1 | 15 | 14 | <= 16 | withdrawn to `wip/fa16_1`: does not switch in the window at ss -40 C / ss 27 C (wip/README.md) | full at tt 27 C and ss 125 C (grader sim) |
 | fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 | not characterized yet | full at both corners (grader sim) |
@@ -28,10 +30,27 @@ low at A = B = 1 (see "Slow cold corner" below for why). That is nine devices; t
 eight-transistor module (pass pfets plus an nfet stack for X) leaves X at about |Vtp|
 when A = B = 0. Both outputs are full swing, so no reduced swing had to be stated.
 
-**ha_1** is the xnx8_1 module (with its SUM pull-down stack) plus three devices for the carry. While A = B, COUT = A, so a
-transmission gate (nfet gated by XN, pfet by SUM) passes A. While A != B, an nfet gated by
-SUM pulls COUT low. SUM is static. COUT swings rail to rail but is driven by A's driver
-through the gate.
+**ha_1** (13 devices, 10 sites) is not built on the xnx8_1 module. An inverter makes
+AN = !A, and SUM and XN are each a 2:1 selection of the full-swing signals A, AN and B:
+SUM passes AN when B = 1 (nfet gated B), A when B = 0 (pfet gated B), and B when A = 0
+(transmission gate, nfet gated AN, pfet gated A); XN passes A when B = 1, AN when B = 0,
+and B when A = 1 (nfet gated A, pfet gated AN). At every input state an nfet carries the
+0 or a pfet the 1, so no node waits at VDD - Vtn and no restoring feedback is needed. The
+carry is as before: while A = B a transmission gate (nfet gated by XN, pfet by SUM)
+passes A onto COUT, while A != B an nfet gated by SUM pulls COUT low. Both outputs swing
+rail to rail; both are pass outputs, driven by the inputs' drivers or AN's.
+
+Why 10 sites: the n devices form one cycle,
+VGND-[SUM]-COUT-[XN]-A-[B]-XN-[A]-B-[AN]-SUM-[B]-AN-[A]-VGND (every node of even degree),
+so all seven n devices share one diffusion run. The p devices form one path,
+COUT-[SUM]-A-[B]-SUM-[A]-B-[AN]-XN-[B]-AN-[A]-VPWR, whose gate order can follow the n
+row's B A AN B A but whose first gate (SUM) falls where the n row has XN. Splitting that
+column (`/XN` over `/SUM`) gives 15 columns, 9 sites, with n 0.48 / p 0.62 um; it did not
+route (90 random net orders and cost settings, negotiated and maze). The built cell gives
+the TG pfet its own diffusion at the left, two gate pitches from the module (difftap.3):
+eight gate columns, 17 columns, 10 sites. It routes with the negotiated router after a
+search over orders and costs (`cells/ha_1/ha_1.route`; the default costs leave SUM, XN and
+COUT sharing).
 
 **cplsum_1** is now a true CPL sum. An inverter makes the complementary pass variable
 CINN, and two nfet_01v8_lvt pass devices selected by H and HN drive PN = !S. An output
@@ -88,8 +107,8 @@ In xnx8_1 XN stayed at 0.77-0.79 V one nanosecond after A rose, at every load. h
 the same way on SUM, and COUT with it (its TG pfet is gated by SUM).
 
 Fixes, with their cost:
-- xnx8_1 and ha_1: an nfet stack A.B from X (SUM) to VGND pulls the output low at once
-  when A = B = 1, from full-swing gates; the feedback pfet then restores XN. Two devices
+- xnx8_1 (and ha_1 until it was redrawn, above): an nfet stack A.B from X (SUM) to VGND
+  pulls the output low at once when A = B = 1, from full-swing gates; the feedback pfet then restores XN. Two devices
   and two sites each (xnx8_1 9 devices, 9 sites, goal 7; ha_1 12 devices, 11 sites, goal
   10). The alternatives tried: lvt pass nfets alone left xnx8_1 at 12.2 ns against
   13.9 ns at 181 fF (too little margin), and a two-finger standard inverter nfet
@@ -100,7 +119,7 @@ Fixes, with their cost:
   10-site placement with the stack (n in one diffusion run, the TG pfet on its own
   column at the left) did not route in about 1700 net orders and cost settings.
 - cplsum_1: the output inverter's nfet is lvt (0.50 um); two sites, no extra device.
-- ha_1 also lost its SUM inverter skew (now n 0.52 / p 0.64, was 0.65 / 0.50): with the
+- ha_1 as drawn then also lost its SUM inverter skew (now n 0.52 / p 0.64, was 0.65 / 0.50): with the
   stack the inverter need not switch on XN's reduced high. The higher switching point
   lets SUM rise earlier while A falls, so the COUT pull-down takes over sooner.
 
@@ -112,6 +131,13 @@ now below (1.46-1.48; they were 1.49-1.52 as first drawn, and tt 27 C was 1.63).
 `tests/views_libs.rs` (`every_library_reads_back_in_liberty_db_with_the_kits_structure`)
 reports it; the libraries as first committed had the same excess (values above). A fix needs COUT restored
 by a driven stage (e.g. an inverter pair, or a static carry) instead of a pass output.
+
+In the 10-site ha_1 SUM is a pass output as well, so at 1.5 ns input slew and 0.5 fF both
+outputs follow the input's edge. Worst transition there in the libraries characterized
+into `build/` (largest over arcs): SUM 1.54 (tt 27 C), 1.57 / 1.64 / 1.75 (ss 125 / 27 /
+-40 C), 1.52-1.53 (ff); COUT 1.21 (tt 27 C), 1.31 / 1.55 / 1.73 (ss 125 / 27 / -40 C),
+0.94-1.10 (ff). The max_transition excess therefore remains, now on SUM at every corner
+and on COUT at ss 27 / -40 C.
 
 All three now characterize at all nine corners without failure. `tests/views_cold.rs`
 characterizes the three cells at ss_n40C_1v60 with 3x3 tables (fastest slew; 0.5, 9.5
@@ -156,9 +182,33 @@ and 181 fF) on every `make test`; on the cells as first drawn it failed for all 
 
 ## Routing the full adders, and the misses
 
-- **xnx8_1 at 9 sites (goal 7), ha_1 at 11 (goal 10).** Both gained an nfet stack A.B on
-  their XOR output so that they switch in time at ss -40 C (see "Slow cold corner"); each
-  stack adds two devices and two gate columns.
+- **xnx8_1 at 9 sites (goal 7; ha_1 now meets its goal at 10).** The nine-device cell
+  cannot be narrower. Its n devices are the pass pair A-[B]-XN-[A]-B and the inverter
+  with the stack, X-[XN]-VGND-[B]-N-[A]-X; no n device joins the two, so the n diffusion
+  graph has two components and needs two runs. Between runs difftap.3 costs two empty gate
+  pitches (one run ends on a contact, the next starts two gate columns on), so the n row
+  takes 2 + 2 + 3 = 7 gate columns, 15 columns, 9 sites (a site is two columns; the cell
+  is columns + 3 halves of a column pitch wide). 7 sites is 11 columns, five gate columns.
+  A circuit that fits five gate columns was tried: ha_1's ten-device module (inverter
+  AN = !A, X and XN each selected from A, AN, B), whose n and p graphs are each one path
+  with the same gate order B A AN B A. At 7 sites it did not route: every signal net
+  joins n and p terminals, li1 cannot cross the row of gate contacts between two gate
+  contacts (a 0.17 um li1 wire with li.3 on both sides needs 0.51 um between the pads;
+  adjacent pads leave 0.31 um), so
+  five nets (A, B, AN, X, XN, with X and XN crossing over) need met1 through the row, and
+  120 random orders and cost settings found none. With one empty gate column at the left
+  (8 sites) it routes at default costs and signs off (Magic `drc(full)` 0 and the kit deck
+  0 between taps and in the array, LVS unique, abutment screen 0), but misses ss -40 C:
+  at A = B = 0, XN rises only through two hvt pfets in series (AN's inverter pfet and the
+  pass pfet gated by B). Into 181 fF after A falls, its transition ended 16.7 ns after
+  the input edge, against the 13.9 ns window (ngspice on the C extraction). Widening both
+  pfets to 0.80 um (12.7 ns) or giving the AN inverter a second finger at the right end
+  (1.28 um, 11.6 ns, still 8 sites) fixed the timing in simulation, but neither layout
+  routed: the wider pfets' contact stacks reach into the li1 lane above the gate row
+  (0.75 / 0.80 um tried under five cost settings and a random search). So xnx8_1 stays
+  at 9 sites with its nine devices; the eight-site ten-device layout is the nearest
+  candidate and needs either a second row of gate contacts in the generator (li1 crossing
+  the gate band) or a router that fits the wider pfets.
 
 - **The three full adders route with the negotiated router; the lane count was wrong.**
   The earlier note said that only three lanes cross the gate-contact band (the li1 track
