@@ -10,8 +10,7 @@ ss 125 C 1.60 V on the extracted netlist with parasitic C. Every delivered cell 
 match, no XOR-equal kit cell) and passes its lab's grader cases, whose simulation runs
 every input vector on the R+C extraction at tt 27 C and ss 125 C. All three characterized
 without failure at all nine corners (`make temps`) as committed before ha_1 was redrawn at
-10 sites; the new ha_1 was characterized into `build/` at ss -40 / 27 / 125 C, tt 27 C and
-ff -40 / 27 / 125 C without failure, and its Liberty in `lib/` waits for `make temps`; `tests/views_cold.rs` keeps them
+10 sites; the new ha_1 was characterized into `build/` at all nine corners without failure, and its Liberty in `lib/` waits for `make temps`; `tests/views_cold.rs` keeps them
 checked at ss -40 C.
 
 | cell | devices | sites | goal | worst delay tt / ss (ns) | swing |
