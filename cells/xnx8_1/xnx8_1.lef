@@ -21,12 +21,15 @@ MACRO gatelabs__xnx8_1
                 RECT 3.315 1.275 3.485 1.445 ;
                 RECT 0.915 1.275 1.085 1.445 ;
             LAYER met1 ;
-                RECT 2.610 0.440 2.750 1.430 ;
-                RECT 2.610 1.290 3.470 1.430 ;
-                RECT 0.930 1.290 2.750 1.430 ;
+                RECT 2.610 0.440 2.750 0.920 ;
+                RECT 2.610 0.780 3.470 0.920 ;
+                RECT 3.330 0.780 3.470 1.430 ;
+                RECT 2.850 0.780 2.990 1.260 ;
+                RECT 0.930 1.120 2.990 1.260 ;
+                RECT 0.930 1.120 1.070 1.430 ;
                 RECT 2.535 0.395 2.825 0.625 ;
-                RECT 3.255 1.245 3.545 1.475 ;
-                RECT 0.855 1.245 1.145 1.475 ;
+                RECT 3.285 1.215 3.515 1.505 ;
+                RECT 0.885 1.215 1.115 1.505 ;
         END
     END A
     PIN B
@@ -37,11 +40,18 @@ MACRO gatelabs__xnx8_1
                 RECT 3.555 0.255 3.725 0.585 ;
                 RECT 1.395 1.195 1.565 1.525 ;
                 RECT 2.835 1.195 3.005 1.525 ;
-                RECT 3.555 0.255 3.725 0.935 ;
-                RECT 2.835 0.765 3.725 0.935 ;
-                RECT 2.835 0.765 3.005 1.445 ;
-                RECT 1.395 0.765 3.005 0.935 ;
-                RECT 1.395 0.765 1.565 1.445 ;
+                RECT 3.555 0.255 3.965 0.425 ;
+                RECT 3.795 0.255 3.965 1.955 ;
+                RECT 2.835 1.785 3.965 1.955 ;
+                RECT 2.835 1.275 3.005 1.955 ;
+                RECT 1.395 1.275 1.565 1.615 ;
+                RECT 2.835 1.445 3.005 1.615 ;
+                RECT 1.395 1.445 1.565 1.615 ;
+                RECT 3.725 0.255 3.795 0.585 ;
+            LAYER met1 ;
+                RECT 1.410 1.460 2.990 1.600 ;
+                RECT 2.775 1.415 3.065 1.645 ;
+                RECT 1.335 1.415 1.625 1.645 ;
         END
     END B
     PIN VGND
@@ -86,22 +96,22 @@ MACRO gatelabs__xnx8_1
                 RECT 0.675 0.255 0.845 0.585 ;
                 RECT 0.195 2.135 0.365 2.465 ;
                 RECT 1.875 1.195 2.045 1.525 ;
-                RECT 0.675 0.255 0.845 0.935 ;
+                RECT 0.675 0.255 1.085 0.425 ;
+                RECT 0.915 0.255 1.085 0.935 ;
+                RECT 0.915 0.765 2.045 0.935 ;
+                RECT 1.875 0.765 2.045 1.445 ;
+                RECT 0.675 0.595 1.085 0.765 ;
                 RECT 0.195 2.125 0.365 2.465 ;
-                RECT 2.115 1.275 2.285 1.785 ;
-                RECT 1.875 1.275 2.285 1.445 ;
-                RECT 0.675 0.765 0.845 0.935 ;
+                RECT 0.675 0.595 0.845 0.765 ;
                 RECT 0.195 2.125 0.365 2.295 ;
-                RECT 2.115 1.615 2.285 1.785 ;
-                RECT 2.045 1.275 2.115 1.525 ;
+                RECT 0.845 0.255 0.915 0.585 ;
+                RECT 0.675 0.585 0.845 0.595 ;
+                RECT 0.845 0.585 0.915 0.595 ;
             LAYER met1 ;
-                RECT 0.690 0.780 0.830 1.090 ;
-                RECT 0.210 0.950 0.830 1.090 ;
-                RECT 0.210 0.950 0.350 2.280 ;
-                RECT 0.210 1.630 2.270 1.770 ;
-                RECT 0.645 0.705 0.875 0.995 ;
+                RECT 0.210 0.610 0.830 0.750 ;
+                RECT 0.210 0.610 0.350 2.280 ;
+                RECT 0.615 0.565 0.905 0.795 ;
                 RECT 0.135 2.095 0.425 2.325 ;
-                RECT 2.055 1.585 2.345 1.815 ;
         END
     END X
     PIN XN
@@ -112,20 +122,21 @@ MACRO gatelabs__xnx8_1
                 RECT 3.075 0.255 3.245 0.585 ;
                 RECT 1.635 2.135 1.805 2.465 ;
                 RECT 0.435 1.195 0.605 1.525 ;
-                RECT 3.075 0.255 3.245 0.595 ;
-                RECT 1.635 2.125 1.805 2.465 ;
-                RECT 1.635 1.785 1.805 2.295 ;
-                RECT 0.435 1.785 1.805 1.955 ;
-                RECT 0.435 1.275 0.605 1.955 ;
-                RECT 3.075 0.425 3.245 0.595 ;
-                RECT 1.635 2.125 1.805 2.295 ;
-            LAYER met1 ;
-                RECT 3.090 0.440 3.230 1.090 ;
-                RECT 3.090 0.950 3.950 1.090 ;
-                RECT 3.810 0.950 3.950 2.280 ;
-                RECT 1.650 2.140 3.950 2.280 ;
-                RECT 3.015 0.395 3.305 0.625 ;
-                RECT 1.575 2.095 1.865 2.325 ;
+                RECT 3.075 0.255 3.245 0.935 ;
+                RECT 2.355 0.765 3.245 0.935 ;
+                RECT 2.355 0.765 2.525 1.955 ;
+                RECT 1.395 1.785 2.525 1.955 ;
+                RECT 1.395 1.785 1.565 2.465 ;
+                RECT 1.395 2.295 1.805 2.465 ;
+                RECT 1.155 1.955 1.565 2.125 ;
+                RECT 1.155 1.785 1.325 2.125 ;
+                RECT 0.195 1.785 1.325 1.955 ;
+                RECT 0.195 1.275 0.365 1.955 ;
+                RECT 0.195 1.275 0.605 1.445 ;
+                RECT 1.565 2.135 1.635 2.465 ;
+                RECT 0.365 1.275 0.435 1.525 ;
+                RECT 1.325 1.785 1.395 1.955 ;
+                RECT 1.325 1.785 1.395 2.125 ;
         END
     END XN
     OBS
@@ -146,11 +157,10 @@ MACRO gatelabs__xnx8_1
             RECT 2.595 0.425 2.765 0.595 ;
             RECT 3.315 1.275 3.485 1.445 ;
             RECT 0.915 1.275 1.085 1.445 ;
-            RECT 3.075 0.425 3.245 0.595 ;
-            RECT 1.635 2.125 1.805 2.295 ;
-            RECT 0.675 0.765 0.845 0.935 ;
+            RECT 2.835 1.445 3.005 1.615 ;
+            RECT 1.395 1.445 1.565 1.615 ;
+            RECT 0.675 0.595 0.845 0.765 ;
             RECT 0.195 2.125 0.365 2.295 ;
-            RECT 2.115 1.615 2.285 1.785 ;
     END
 END gatelabs__xnx8_1
 END LIBRARY

@@ -21,12 +21,12 @@ fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.45 x 0.20 um met1 island 0.10 um below the met1 wire at y 2.14-2.28 (x 1.65-3.95):
-# met1 spacing (m1.2 is 0.14 um).
+# A 0.45 x 0.20 um met1 island 0.10 um above the VGND rail (met1, top at y 0.24), clear
+# of the cell's own met1 wires: met1 spacing (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [2.50, 1.84, 2.95, 2.04] }]
+edits = [{ op = "add", layer = [68, 20], box = [1.40, 0.34, 1.85, 0.54] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }

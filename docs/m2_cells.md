@@ -15,7 +15,7 @@ checked at ss -40 C.
 
 | cell | devices | sites | goal | worst delay tt / ss (ns) | swing |
 |---|---|---|---|---|---|
-| xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.36 / 0.51 (A->XN rise / B->X rise; were 0.35 / 0.92) | full at both corners |
+| xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.35 / 0.50 (A->XN rise / B->X rise; 0.36 / 0.51 with the maze routing, 0.35 / 0.92 before the ss -40 C fix) | full at both corners |
 | ha_1 | 13 | 10 | <= 10 | 0.24 / 0.32 (B->SUM rise / A->COUT rise; were 0.35 / 0.51 as 12 devices, 11 sites) | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
 | fa16_1 | 15 | 14 | <= 16 | withdrawn to `wip/fa16_1`: does not switch in the window at ss -40 C / ss 27 C (wip/README.md) | full at tt 27 C and ss 125 C (grader sim) |
@@ -205,7 +205,8 @@ and 181 fF) on every `make test`; on the cells as first drawn it failed for all 
   (1.28 um, 11.6 ns, still 8 sites) fixed the timing in simulation, but neither layout
   routed: the wider pfets' contact stacks reach into the li1 lane above the gate row
   (0.75 / 0.80 um tried under five cost settings and a random search). So xnx8_1 stays
-  at 9 sites with its nine devices; the eight-site ten-device layout is the nearest
+  at 9 sites with its nine devices (now routed by the negotiated router, `met1=10`;
+  characterized into `build/` at all nine corners without failure); the eight-site ten-device layout is the nearest
   candidate and needs either a second row of gate contacts in the generator (li1 crossing
   the gate band) or a router that fits the wider pfets.
 

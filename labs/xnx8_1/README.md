@@ -27,7 +27,7 @@ Start from the skeleton in this folder:
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
-Write the router script: `router maze`, an `order`, and `cost`, `block` or `fixed` lines
+Write the router script: `router negotiated`, an `order`, and `cost`, `block` or `fixed` lines
 where the router needs help. Mind the feedback: the feedback pfet's gate must reach X, not XN; left floating
 it still passes DRC but fails LVS. Save the two files as `xnx8_1.sym` and `xnx8_1.route` in one folder and look
 at the result with `gatelabs build <folder>`. A `.mag` or `.gds` is accepted too (pins on
