@@ -1,20 +1,23 @@
-# ha_1: half adder, SUM = A xor B, COUT = A.B, from a ten-device XOR-XNOR module plus
-# three devices. The module (not xnx8_1's): an inverter makes AN = !A; SUM and XN are
-# each a pass-device selection of the full-swing signals A, AN and B, with an n and a
-# p device driving them at every input state (no node waits at VDD - Vtn, which at
-# ss -40 C had SUM, and COUT behind it, miss the characterizer's window in the earlier
-# cell):
-#   SUM: B = 1 passes AN, B = 0 passes A; A = 0 passes B (transmission gate AN / A).
-#   XN:  B = 1 passes A, B = 0 passes AN; A = 1 passes B (transmission gate A / AN).
+# ha_1: half adder, SUM = A xor B, COUT = A.B, from the xnx8_1 module plus three devices.
+# XN = !(A xor B): two pass nfets (B passes A, A passes B) for its 0s, a pfet stack A.B
+# for its 1 at A = B = 0, a feedback pfet gated by SUM restoring it at A = B = 1; an
+# inverter drives SUM = !XN and an nfet stack A.B pulls SUM low at A = B = 1 (XN then
+# sits at VDD - Vtn, near the inverter's switching point; without the stack SUM, and
+# COUT behind the TG pfet gated by SUM, did not switch in time at ss -40 C).
 # COUT = XN ? A : 0: a transmission gate (nfet XN, pfet SUM) passes A while A = B, an
-# nfet gated by SUM pulls COUT low while A != B. Thirteen devices.
-# n: one cycle VGND-[SUM]-COUT-[XN]-A-[B]-XN-[A]-B-[AN]-SUM-[B]-AN-[A]-VGND (seven gates).
-# p: the module's path A-[B]-SUM-[A]-B-[AN]-XN-[B]-AN-[A]-VPWR under the same five
-#    gates; the TG pfet COUT-[SUM]-A has a SUM gate where the n row has XN, so it gets
-#    its own run at the left, a diffusion break (two gate pitches) from the module.
-#    Eight gate columns, 10 sites (docs/m2_cells.md: why not fewer).
+# nfet gated by SUM pulls COUT low while A != B. Twelve devices.
+# The SUM inverter is not skewed (n 0.52, p 0.64): with the stack it need not switch on
+# XN's reduced high, and a higher switching point lets SUM rise, and the pull-down take
+# COUT, earlier while A falls slowly (COUT follows A through the TG pfet until then; with
+# n 0.65 / p 0.50 its fall transition at 1.5 ns input slew was 1.508 ns at ff 27 C,
+# above max_transition 1.5).
+# n: the SUM inverter and the A.B stack sharing SUM, VGND-[XN]-SUM-[A]-N-[B]-VGND; one
+#    pitch apart the pass pair B-[A]-XN-[B]-A, which shares A with the TG nfet
+#    A-[XN]-COUT and the pull-down COUT-[SUM]-VGND.
+# p: the SUM inverter, the A.B stack and the feedback pfet, SUM-[XN]-VPWR-[A]-M-[B]-XN-[SUM]-VPWR;
+#    the TG pfet A-[SUM]-COUT over the pull-down's gate column.
 cell gatelabs__ha_1
 template unithd
 pins A:in B:in SUM:out COUT:out
-strip n w=0.52 : . . VGND SUM COUT XN A B XN A B AN SUM B AN A VGND
-strip p w=0.64 : COUT SUM A . . . A B SUM A B AN XN B AN A VPWR
+strip n w=0.52 : VGND XN SUM A ~N B VGND . . . B A XN B A XN COUT SUM VGND
+strip p w=0.64 : SUM XN VPWR A@0.64 ~M B@0.64 XN SUM@0.52 VPWR . . . . . . . A SUM COUT

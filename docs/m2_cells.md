@@ -9,14 +9,13 @@ ss 125 C 1.60 V on the extracted netlist with parasitic C. Every delivered cell 
 (Magic `drc(full)` and the kit deck between taps and in the abutment array, LVS unique
 match, no XOR-equal kit cell) and passes its lab's grader cases, whose simulation runs
 every input vector on the R+C extraction at tt 27 C and ss 125 C. All three characterized
-without failure at all nine corners (`make temps`) as committed before ha_1 was redrawn at
-10 sites; the new ha_1 was characterized into `build/` at all nine corners without failure, and its Liberty in `lib/` waits for `make temps`; `tests/views_cold.rs` keeps them
+without failure at all nine corners (`make temps`); `tests/views_cold.rs` keeps them
 checked at ss -40 C.
 
 | cell | devices | sites | goal | worst delay tt / ss (ns) | swing |
 |---|---|---|---|---|---|
 | xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.35 / 0.50 (A->XN rise / B->X rise; 0.36 / 0.51 with the maze routing, 0.35 / 0.92 before the ss -40 C fix) | full at both corners |
-| ha_1 | 13 | 10 | <= 10 | 0.24 / 0.32 (B->SUM rise / A->COUT rise; were 0.35 / 0.51 as 12 devices, 11 sites) | full at both corners |
+| ha_1 | 12 | 11 | <= 10 (missed: the 10-site redraw below was not taken) | 0.35 / 0.51 | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
 | fa16_1 | 15 | 14 | <= 16 | withdrawn to `wip/fa16_1`: does not switch in the window at ss -40 C / ss 27 C (wip/README.md) | full at tt 27 C and ss 125 C (grader sim) |
 | fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 | not characterized yet | full at both corners (grader sim) |
@@ -29,27 +28,22 @@ low at A = B = 1 (see "Slow cold corner" below for why). That is nine devices; t
 eight-transistor module (pass pfets plus an nfet stack for X) leaves X at about |Vtp|
 when A = B = 0. Both outputs are full swing, so no reduced swing had to be stated.
 
-**ha_1** (13 devices, 10 sites) is not built on the xnx8_1 module. An inverter makes
-AN = !A, and SUM and XN are each a 2:1 selection of the full-swing signals A, AN and B:
-SUM passes AN when B = 1 (nfet gated B), A when B = 0 (pfet gated B), and B when A = 0
-(transmission gate, nfet gated AN, pfet gated A); XN passes A when B = 1, AN when B = 0,
-and B when A = 1 (nfet gated A, pfet gated AN). At every input state an nfet carries the
-0 or a pfet the 1, so no node waits at VDD - Vtn and no restoring feedback is needed. The
-carry is as before: while A = B a transmission gate (nfet gated by XN, pfet by SUM)
-passes A onto COUT, while A != B an nfet gated by SUM pulls COUT low. Both outputs swing
-rail to rail; both are pass outputs, driven by the inputs' drivers or AN's.
-
-Why 10 sites: the n devices form one cycle,
-VGND-[SUM]-COUT-[XN]-A-[B]-XN-[A]-B-[AN]-SUM-[B]-AN-[A]-VGND (every node of even degree),
-so all seven n devices share one diffusion run. The p devices form one path,
-COUT-[SUM]-A-[B]-SUM-[A]-B-[AN]-XN-[B]-AN-[A]-VPWR, whose gate order can follow the n
-row's B A AN B A but whose first gate (SUM) falls where the n row has XN. Splitting that
-column (`/XN` over `/SUM`) gives 15 columns, 9 sites, with n 0.48 / p 0.62 um; it did not
-route (90 random net orders and cost settings, negotiated and maze). The built cell gives
-the TG pfet its own diffusion at the left, two gate pitches from the module (difftap.3):
-eight gate columns, 17 columns, 10 sites. It routes with the negotiated router after a
-search over orders and costs (`cells/ha_1/ha_1.route`; the default costs leave SUM, XN and
-COUT sharing).
+**ha_1 at 10 sites: drawn, signed off, not taken.** A 13-device redraw meets the goal: an
+inverter makes AN = !A, and SUM and XN are each a 2:1 selection of the full-swing signals
+A, AN and B (SUM passes AN when B = 1 by an nfet, A when B = 0 by a pfet, B when A = 0 by a
+transmission gate; XN likewise), so no node waits at VDD - Vtn; the carry is the TG/pull-down
+pair as before. Its n devices form one cycle,
+VGND-[SUM]-COUT-[XN]-A-[B]-XN-[A]-B-[AN]-SUM-[B]-AN-[A]-VGND, so all seven share one
+diffusion run; the p devices form one path plus the TG pfet on its own diffusion at the left:
+eight gate columns, 10 sites (a 9-site split-column version did not route in 90 orders and
+cost settings). It signed off (Magic, kit deck, abutment screen, LVS unique), characterized
+at all nine corners and passed its grader cases on the `area` branch. It is not the reference
+because SUM becomes a pass output like COUT: at 1.5 ns input slew and 0.5 fF it follows the
+input edge, and its worst transition exceeds max_transition 1.5 ns at every corner (SUM
+1.52-1.75 ns; COUT 1.55 / 1.73 ns at ss 27 / -40 C). A library cell whose both outputs are
+undriven is a step back from the 11-site cell, whose SUM is an inverter; meeting 10 sites
+with driven outputs needs one more inverter pair, which the 10-site placement has no room
+for. The source is on the `area` branch (commit 56704f9) for a later attempt.
 
 **cplsum_1** is now a true CPL sum. An inverter makes the complementary pass variable
 CINN, and two nfet_01v8_lvt pass devices selected by H and HN drive PN = !S. An output
@@ -131,12 +125,7 @@ now below (1.46-1.48; they were 1.49-1.52 as first drawn, and tt 27 C was 1.63).
 reports it; the libraries as first committed had the same excess (values above). A fix needs COUT restored
 by a driven stage (e.g. an inverter pair, or a static carry) instead of a pass output.
 
-In the 10-site ha_1 SUM is a pass output as well, so at 1.5 ns input slew and 0.5 fF both
-outputs follow the input's edge. Worst transition there in the libraries characterized
-into `build/` (largest over arcs): SUM 1.54 (tt 27 C), 1.57 / 1.64 / 1.75 (ss 125 / 27 /
--40 C), 1.52-1.53 (ff); COUT 1.21 (tt 27 C), 1.31 / 1.55 / 1.73 (ss 125 / 27 / -40 C),
-0.94-1.10 (ff). The max_transition excess therefore remains, now on SUM at every corner
-and on COUT at ss 27 / -40 C.
+(The 10-site redraw above would have widened this excess to SUM at every corner; that is why it was not taken.)
 
 All three now characterize at all nine corners without failure. `tests/views_cold.rs`
 characterizes the three cells at ss_n40C_1v60 with 3x3 tables (fastest slew; 0.5, 9.5
@@ -181,7 +170,7 @@ and 181 fF) on every `make test`; on the cells as first drawn it failed for all 
 
 ## Routing the full adders, and the misses
 
-- **xnx8_1 at 9 sites (goal 7; ha_1 now meets its goal at 10).** The nine-device cell
+- **xnx8_1 at 9 sites (goal 7).** The nine-device cell
   cannot be narrower. Its n devices are the pass pair A-[B]-XN-[A]-B and the inverter
   with the stack, X-[XN]-VGND-[B]-N-[A]-X; no n device joins the two, so the n diffusion
   graph has two components and needs two runs. Between runs difftap.3 costs two empty gate

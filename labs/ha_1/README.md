@@ -6,27 +6,32 @@ wide, VGND and VPWR met1 rails 0.48 um wide):
     SUM  = A xor B
     COUT = A and B
 
-An XOR-XNOR module (not the one of lab xnx8_1) makes SUM = A xor B and XN = !(A xor B)
-from A, B and AN = !A by pass devices, an n and a p device driving each output at every input state.
-The carry needs three more devices: while A = B, COUT = A, so a transmission gate (nfet
-gated by XN, pfet by SUM) passes A onto COUT; while A != B an nfet gated by SUM pulls
-COUT to VGND. Thirteen devices. SUM and COUT swing rail to rail, driven through pass
-devices by the inputs' drivers or AN's (the reference reaches the rails at both corners).
+The XOR-XNOR module of lab xnx8_1 makes XN = !(A xor B): two pass nfets for its 0s, a
+pfet stack A.B for its 1 at A = B = 0, a feedback pfet gated by SUM restoring its 1 at
+A = B = 1; an inverter drives SUM = !XN, and an nfet stack A.B pulls SUM low at A = B = 1,
+where XN first reaches only VDD - Vtn (near the inverter's switching point: at ss -40 C
+SUM and COUT were far too slow without it). The carry needs three more devices: while
+A = B, COUT = A, so a transmission gate (nfet gated by XN, pfet by SUM) passes A onto
+COUT; while A != B an nfet gated by SUM pulls COUT to VGND. Twelve devices. SUM is static;
+COUT swings rail to rail but is driven through the transmission gate by A's driver (the
+reference reaches the rails at both corners).
 
 ## What to do
 
 Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
 examples: [docs/format.md](../../docs/format.md)):
 
-- `skeleton.sym`: the reference's thirteen devices placed (n w=0.52, p w=0.64, L=0.15).
-  n: one diffusion run VGND-SUM-COUT-XN-A-B-XN-A-B-AN-SUM-B-AN-A-VGND; p: the TG pfet
-  COUT-SUM-A at the left, then the module A-B-SUM-A-B-AN-XN-B-AN-A-VPWR under the n row's
-  last five gates.
+- `skeleton.sym`: the reference's twelve devices placed (n w=0.52, p w=0.64; the SUM
+  inverter n 0.52 / p 0.64, the feedback pfet 0.52; L=0.15). n: the SUM inverter and the
+  nfet stack VGND-XN-SUM-A-B-VGND, then one pitch apart the pass pair B-A-XN-B-A, which
+  shares A with the TG nfet A-XN-COUT and the pull-down COUT-SUM-VGND; p: the SUM
+  inverter, the stack VPWR-A-B-XN and the feedback pfet XN-SUM-VPWR (stack middles
+  uncontacted), and the TG pfet A-SUM-COUT.
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
-Write the router script: `router negotiated`, an `order`, and `cost`, `block` or `fixed` lines
-where the router needs help. Mind which gates take SUM: the TG pfet and the COUT pull-down;
+Write the router script: `router maze`, an `order`, and `cost`, `block` or `fixed` lines
+where the router needs help. Mind which gates take SUM: the feedback pfet, the TG pfet and the COUT pull-down;
 a gate left floating still passes DRC but fails LVS. Save the two files as `ha_1.sym` and `ha_1.route` in one folder and look
 at the result with `gatelabs build <folder>`. A `.mag` or `.gds` is accepted too (pins on
 li1, VPWR/VGND on met1, implants across the full cell width).
