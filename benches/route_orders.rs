@@ -74,7 +74,8 @@ struct Tally {
     length_nm: AtomicUsize,
     vias: AtomicUsize,
     nanos: AtomicUsize,
-    worst_nanos: AtomicUsize,
+    /// The slowest order's time and nets, to reproduce it.
+    worst: std::sync::Mutex<(usize, Vec<String>)>,
 }
 
 fn run(skeleton: &Layout, router: RouterKind, orders: &[Vec<String>]) -> Tally {
@@ -90,7 +91,11 @@ fn run(skeleton: &Layout, router: RouterKind, orders: &[Vec<String>]) -> Tally {
         let result = script.route(&mut layout);
         let nanos = start.elapsed().as_nanos() as usize;
         tally.nanos.fetch_add(nanos, Ordering::Relaxed);
-        tally.worst_nanos.fetch_max(nanos, Ordering::Relaxed);
+        let mut worst = tally.worst.lock().unwrap();
+        if worst.0 < nanos {
+            *worst = (nanos, order.clone());
+        }
+        drop(worst);
         if let Ok(reports) = result {
             tally.routed.fetch_add(1, Ordering::Relaxed);
             let length: i64 = reports.iter().map(|r| r.length).sum();
@@ -107,6 +112,10 @@ fn main() {
     // (every landing retry). Both default to 1: all orders.
     let stride = |name: &str| std::env::var(name).map_or(1, |v| v.parse::<usize>().expect("a whole number"));
     let (all_stride, peer_stride) = (stride("ROUTE_ORDERS_STRIDE"), stride("ROUTE_ORDERS_PEER_STRIDE"));
+    // ROUTE_ORDERS_LABS=a,b limits the run to those labs (default: every lab).
+    let only: Option<Vec<String>> = std::env::var("ROUTE_ORDERS_LABS")
+        .ok()
+        .map(|v| v.split(',').map(str::to_string).collect());
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("labs");
     let mut labs: Vec<_> = std::fs::read_dir(&root).unwrap().map(|e| e.unwrap().path()).collect();
     labs.sort();
@@ -118,6 +127,9 @@ fn main() {
             continue;
         }
         let lab = dir.file_name().unwrap().to_string_lossy().into_owned();
+        if only.as_ref().is_some_and(|labs| !labs.contains(&lab)) {
+            continue;
+        }
         let cell = symbolic::read(&sym).unwrap_or_else(|e| panic!("{e}"));
         let skeleton = layout::generate(&cell).unwrap_or_else(|e| panic!("{lab}: {e}"));
         let nets: Vec<String> = skeleton.terminals.keys().cloned().collect();
@@ -131,7 +143,13 @@ fn main() {
                 let sample: Vec<Vec<String>> = orders.iter().step_by(step).cloned().collect();
                 let t = Instant::now();
                 let tally = run(&skeleton, kind, &sample);
-                eprintln!("  {name}: {}/{} in {:.1} s", tally.routed.load(Ordering::Relaxed), sample.len(), t.elapsed().as_secs_f64());
+                eprintln!(
+                    "  {name}: {}/{} in {:.1} s; slowest order: {}",
+                    tally.routed.load(Ordering::Relaxed),
+                    sample.len(),
+                    t.elapsed().as_secs_f64(),
+                    tally.worst.lock().unwrap().1.join(" ")
+                );
                 (name, tally, sample.len())
             })
             .collect();
@@ -151,7 +169,7 @@ fn main() {
                 nets.len(),
                 100.0 * routed as f64 / *tried as f64,
                 mean_nanos(entry) / 1e6,
-                t.worst_nanos.load(Ordering::Relaxed) as f64 / 1e6,
+                t.worst.lock().unwrap().0 as f64 / 1e6,
                 mean_nanos(entry) / maze_nanos,
             );
         }

@@ -197,8 +197,7 @@ impl<'s> Search<'s> {
             self.steps[slot][i] = if !self.state.run_clear(layer, a, b, self.net) {
                 BLOCKED
             } else if self.state.congestion().is_some() {
-                let rect = self.state.grid().run_rect(self.state.rules(), layer, a, b);
-                let sharing = self.state.sharing(layer.shape_layer(), &rect, self.net);
+                let sharing = self.state.segment_sharing(layer, a, b, self.net);
                 let node = |at: At| layer as usize * self.nodes + at.1 * self.nx + at.0;
                 self.congestion_cost(sharing, &[node(a), node(b)])
             } else {
@@ -297,7 +296,9 @@ impl<'s> Search<'s> {
                 return Ok(self.trace(&parent, id));
             }
             let at = (node.ix, node.iy);
-            let mut moves: Vec<(Node, usize, u64)> = Vec::with_capacity(5);
+            // Four grid steps and a via at most; kept off the heap (this loop is hot).
+            let mut moves = [(node, 0, 0); 5];
+            let mut count = 0;
             let layer_per_nm = per_nm
                 + if node.layer == RLayer::Met1 {
                     u64::from(self.costs.met1_penalty)
@@ -313,7 +314,7 @@ impl<'s> Search<'s> {
                         0
                     };
                     let step = layer_per_nm * grid.distance(at, next) as u64 + bend + extra;
-                    moves.push((
+                    moves[count] = (
                         Node {
                             layer: node.layer,
                             ix: next.0,
@@ -321,21 +322,23 @@ impl<'s> Search<'s> {
                         },
                         step_dir,
                         step,
-                    ));
+                    );
+                    count += 1;
                 }
             }
             let extra = self.via_cost(at);
             if extra != BLOCKED {
-                moves.push((
+                moves[count] = (
                     Node {
                         layer: node.layer.other(),
                         ..node
                     },
                     dir,
                     u64::from(self.costs.via) + extra,
-                ));
+                );
+                count += 1;
             }
-            for (next, next_dir, step) in moves {
+            for &(next, next_dir, step) in &moves[..count] {
                 let next_id = self.state_id(next, next_dir);
                 let next_cost = cost + step;
                 if next_cost < dist[next_id] {

@@ -17,6 +17,7 @@ pub mod check;
 mod error;
 mod geom;
 mod maze;
+mod near;
 mod negotiate;
 mod state;
 mod track;

@@ -6,7 +6,9 @@
 use super::area::meet_min_area;
 use super::error::{Blockers, NetFailure};
 use super::geom::{At, Entry, SpacingIndex};
+use super::near::{NetsNear, MAX_NETS};
 use super::{Grid, NetReport, Problem, RLayer, Rect, Shape, ShapeLayer, Solution, WireRules};
+use std::cell::RefCell;
 use std::collections::BTreeSet;
 
 /// A straight wire on one layer between two nodes of one row or column (or one node).
@@ -74,6 +76,33 @@ pub(crate) struct Congestion {
     pub present: u64,
     /// Cost learned per (layer, node) from every round it was shared; li1 first.
     pub history: Vec<u64>,
+    /// Per net, what hard shapes allow: these do not move while nets negotiate, so each
+    /// answer holds for the whole negotiation (most of the search time went to asking
+    /// the same spacing questions again every round).
+    hard: RefCell<Vec<Option<HardAnswers>>>,
+    /// Only the negotiating nets' wires, which are what sharing is counted against.
+    soft_index: SpacingIndex,
+    /// The same as bit sets per wire element, for the search (none beyond
+    /// [`MAX_NETS`] nets: then the search asks `soft_index`).
+    near: Option<NetsNear>,
+}
+
+/// One net's cached legality answers; 0 means not asked yet.
+struct HardAnswers {
+    /// Per layer and axis (li1 x, li1 y, met1 x, met1 y): the segment from a node to its
+    /// +x (+y) neighbour, or the node itself at index 4 (li1) and 5 (met1). 1 clear, 2 not.
+    runs: [Vec<u8>; 6],
+    /// Per node: 1 + the legal pad orientations (bit 0 along x, bit 1 along y).
+    vias: Vec<u8>,
+}
+
+impl HardAnswers {
+    fn new(nodes: usize) -> HardAnswers {
+        HardAnswers {
+            runs: std::array::from_fn(|_| vec![0; nodes]),
+            vias: vec![0; nodes],
+        }
+    }
 }
 
 /// Where nets still share space after a round: which nets each one overlaps, and the
@@ -122,6 +151,9 @@ impl RouteState {
     pub fn rip_up(&mut self, net: usize) {
         if self.routes[net].take().is_some() {
             self.rebuild_index();
+            if let Some(near) = self.congestion.as_mut().and_then(|c| c.near.as_mut()) {
+                near.remove(net);
+            }
         }
     }
 
@@ -133,6 +165,21 @@ impl RouteState {
         for routed in self.routes.iter().flatten() {
             for &shape in &routed.shapes {
                 self.index.insert(Entry {
+                    shape,
+                    fixed: false,
+                });
+            }
+        }
+        self.rebuild_soft_index();
+    }
+
+    fn rebuild_soft_index(&mut self) {
+        let Some(c) = &mut self.congestion else { return };
+        c.soft_index = SpacingIndex::new(&self.grid, &self.rules);
+        for (net, routed) in self.routes.iter().enumerate() {
+            let Some(routed) = routed.as_ref().filter(|_| c.soft[net]) else { continue };
+            for &shape in &routed.shapes {
+                c.soft_index.insert(Entry {
                     shape,
                     fixed: false,
                 });
@@ -150,8 +197,39 @@ impl RouteState {
 
     /// Whether `net` may draw the run from `a` to `b` on `layer` (a node when `a == b`).
     pub(crate) fn run_clear(&self, layer: RLayer, a: At, b: At, net: usize) -> bool {
-        let rect = self.grid.run_rect(&self.rules, layer, a, b);
-        self.clear_rect(layer.shape_layer(), &rect, net)
+        let uncached = || {
+            let rect = self.grid.run_rect(&self.rules, layer, a, b);
+            self.clear_rect(layer.shape_layer(), &rect, net)
+        };
+        let low = a.min(b);
+        let (dx, dy) = (a.0.abs_diff(b.0), a.1.abs_diff(b.1));
+        let slot = match (dx, dy) {
+            (0, 0) => 4 + layer as usize,
+            (1, 0) => layer as usize * 2,
+            (0, 1) => layer as usize * 2 + 1,
+            _ => return uncached(),
+        };
+        let i = low.1 * self.grid.nx() + low.0;
+        self.cached(net, |h| &mut h.runs[slot][i], || u8::from(!uncached()) + 1) == 1
+    }
+
+    /// While negotiating, `answer` for `net` from (or into) the hard-shape cache slot
+    /// `slot` picks; otherwise `answer` itself (other wires may have moved since).
+    fn cached(
+        &self,
+        net: usize,
+        slot: impl FnOnce(&mut HardAnswers) -> &mut u8,
+        answer: impl FnOnce() -> u8,
+    ) -> u8 {
+        let Some(c) = &self.congestion else { return answer() };
+        let nodes = self.grid.nx() * self.grid.ny();
+        let mut hard = c.hard.borrow_mut();
+        let answers = hard[net].get_or_insert_with(|| HardAnswers::new(nodes));
+        let known = slot(answers);
+        if *known == 0 {
+            *known = answer();
+        }
+        *known
     }
 
     /// Whether `e` stops other nets outright; while negotiating, the wires of negotiating
@@ -171,11 +249,27 @@ impl RouteState {
     /// element.
     pub(crate) fn start_negotiation(&mut self, soft: Vec<bool>, present: u64) {
         let nodes = self.grid.nx() * self.grid.ny();
+        let nets = soft.len();
         self.congestion = Some(Congestion {
             soft,
             present,
             history: vec![0; 2 * nodes],
+            hard: RefCell::new((0..nets).map(|_| None).collect()),
+            soft_index: SpacingIndex::new(&self.grid, &self.rules),
+            near: None,
         });
+        self.rebuild_soft_index();
+        if self.routes.len() <= MAX_NETS {
+            let mut near = NetsNear::new(&self.grid, &self.rules);
+            let c = self.congestion.as_mut().expect("set above");
+            for (net, routed) in self.routes.iter().enumerate() {
+                let Some(routed) = routed.as_ref().filter(|_| c.soft[net]) else { continue };
+                for shape in &routed.shapes {
+                    near.add(net, shape);
+                }
+            }
+            c.near = Some(near);
+        }
     }
 
     /// Ends the negotiation: every wire blocks every other net again.
@@ -191,18 +285,25 @@ impl RouteState {
         self.congestion.as_mut()
     }
 
-    /// How many other negotiating nets' wires `rect` on `layer` would be too close to.
-    pub(crate) fn sharing(&self, layer: ShapeLayer, rect: &Rect, net: usize) -> usize {
-        self.sharing_all(&[(layer, *rect)], net)
+    /// How many other negotiating nets' wires the segment of `net` from `a` to its grid
+    /// neighbour `b` on `layer` would be too close to.
+    pub(crate) fn segment_sharing(&self, layer: RLayer, a: At, b: At, net: usize) -> usize {
+        if let Some(near) = self.congestion.as_ref().and_then(|c| c.near.as_ref()) {
+            return near.near_segment(layer, a, b, net) as usize;
+        }
+        let rect = self.grid.run_rect(&self.rules, layer, a, b);
+        self.sharing_all(&[(layer.shape_layer(), rect)], net)
     }
 
     /// Like [`RouteState::sharing`] for several shapes together (each net counted once).
     fn sharing_all(&self, shapes: &[(ShapeLayer, Rect)], net: usize) -> usize {
-        let mut others = BTreeSet::new();
+        let Some(c) = &self.congestion else { return 0 };
+        // A plain list: most elements share with nobody, so it never allocates there.
+        let mut others: Vec<usize> = Vec::new();
         for (layer, rect) in shapes {
-            self.index.for_each_conflict(*layer, rect, net, |_, e| {
-                if !self.blocks(e) {
-                    others.extend(e.shape.net);
+            c.soft_index.for_each_conflict(*layer, rect, net, |_, e| {
+                if let Some(other) = e.shape.net.filter(|o| !others.contains(o)) {
+                    others.push(other);
                 }
             });
         }
@@ -215,12 +316,13 @@ impl RouteState {
             with: vec![BTreeSet::new(); self.routes.len()],
             shapes: Vec::new(),
         };
+        let Some(c) = &self.congestion else { return found };
         for (net, routed) in self.routes.iter().enumerate() {
             let Some(routed) = routed else { continue };
             for s in &routed.shapes {
                 let mut hit = false;
-                self.index.for_each_conflict(s.layer, &s.rect, net, |_, e| {
-                    if let Some(other) = e.shape.net.filter(|&o| o != net && !self.blocks(e)) {
+                c.soft_index.for_each_conflict(s.layer, &s.rect, net, |_, e| {
+                    if let Some(other) = e.shape.net.filter(|&o| o != net) {
                         found.with[net].insert(other);
                         hit = true;
                     }
@@ -255,6 +357,18 @@ impl RouteState {
 
     /// The pad orientations with which `net` may put a via at `at`.
     pub(crate) fn via_pads(&self, at: At, net: usize) -> PadChoice {
+        let i = at.1 * self.grid.nx() + at.0;
+        let bits = self.cached(net, |h| &mut h.vias[i], || {
+            let choice = self.uncached_via_pads(at, net);
+            1 + u8::from(choice.along_x) + 2 * u8::from(choice.along_y)
+        }) - 1;
+        PadChoice {
+            along_x: bits & 1 != 0,
+            along_y: bits & 2 != 0,
+        }
+    }
+
+    fn uncached_via_pads(&self, at: At, net: usize) -> PadChoice {
         let [land, cut, _] = self.grid.via_shapes(&self.rules, at, true, net);
         if !self.clear(&land, net) || !self.clear(&cut, net) {
             return PadChoice {
@@ -280,6 +394,9 @@ impl RouteState {
             .into_iter()
             .filter(|&(_, legal)| legal)
             .map(|(along_x, _)| {
+                if let Some(near) = self.congestion.as_ref().and_then(|c| c.near.as_ref()) {
+                    return near.near_via(at, along_x, net) as usize;
+                }
                 let drawn: Vec<(ShapeLayer, Rect)> =
                     shapes(along_x).iter().map(|s| (s.layer, s.rect)).collect();
                 self.sharing_all(&drawn, net)
@@ -368,10 +485,17 @@ impl RouteState {
             shapes.extend(self.grid.via_shapes(&self.rules, v.at, v.pad_along_x, net));
         }
         for &shape in &shapes {
-            self.index.insert(Entry {
+            let entry = Entry {
                 shape,
                 fixed: false,
-            });
+            };
+            self.index.insert(entry);
+            if let Some(c) = self.congestion.as_mut().filter(|c| c.soft[net]) {
+                c.soft_index.insert(entry);
+                if let Some(near) = &mut c.near {
+                    near.add(net, &shape);
+                }
+            }
         }
         let length = wiring
             .runs
