@@ -89,6 +89,8 @@ pub fn case_labs() -> Vec<String> {
         .unwrap()
         .flatten()
         .filter(|e| e.path().join("cases.toml").is_file())
+        // GRADE_CASES_LABS=a,b grades only those labs (a quick rerun after changing one).
+        .filter(|e| std::env::var("GRADE_CASES_LABS").map_or(true, |only| only.split(',').any(|l| e.file_name() == l)))
         .map(|e| e.file_name().to_string_lossy().into_owned())
         .collect();
     labs.sort();
