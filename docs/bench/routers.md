@@ -55,7 +55,7 @@ leaves a pin unreachable and the cell is routed again with landings reserved.
 
 ## Every net order of the lab skeletons
 
-`cargo bench --bench route_orders` (source: `benches/route_orders.rs`). For each lab's
+`cargo bench --bench route_orders` (source: `benches/route_orders.rs`; `ROUTE_ORDERS_LABS=a,b` limits it to some labs, and it prints each router's slowest order). For each lab's
 skeleton placement (`labs/<lab>/skeleton.sym`, every later lab included automatically) it
 routes the net orders the way a student's script would (`router <r>` and `order <all nets>`
 at default costs) through the whole script flow: routing, pin-landing retries, and the
@@ -94,7 +94,7 @@ Reading the numbers:
   orders is within 10 % of the maze router's over the orders it routes
   (mux2i_1 23.4 vs 21.5 um, xnx2_1 42.6 vs 40.6 um, cplsum_1 15.4 vs 15.5 um), with about
   one via more per cell.
-- Time: mean 78 ms per order on mux2i_1 (1.8x the maze router, which gives up early),
+- Time (before the speed-up below): mean 78 ms per order on mux2i_1 (1.8x the maze router, which gives up early),
   20 ms on xnx2_1 (0.43x);
   the worst order took 2.2 s under this load, so the "< 1 s each" goal is met on average
   but not for every order on a loaded machine.
@@ -103,3 +103,90 @@ Reading the numbers:
   grader cases.
 - tg_1's skeleton has nothing to join (its devices carry placeholder nets until the
   student names them), so it only shows that every router accepts every order.
+
+## Speed of the negotiated router (issue 11, part a)
+
+Profile (`perf record` of the slowest mux2i_1 order, `VPWR S A0 Y VGND A1 SB M`, routed
+ten times): about 57 % of the time went to spacing-index queries (`for_each_conflict`,
+`is_clear`), 19 % to the wave itself. Every negotiation round routes each sharing net
+again with a fresh search, which asked the index the same questions again: is this
+segment or via legal against the hard shapes (fixed shapes and non-negotiating wires,
+which cannot move during a negotiation), and how many other negotiating nets it would
+share with. Two changes, both exact (same answers, so the same routes):
+
+- Hard-shape legality is cached per net for the whole negotiation (`HardAnswers` in
+  `src/route/state.rs`).
+- Sharing is read from a bit set of nets per wire element (segment, via landing, mcon,
+  either pad), updated when a negotiating net is committed or ripped up
+  (`src/route/near.rs`); the property test `bit_sets_match_the_spacing_index` compares
+  every element's count with the spacing index (damaged copies: reach without the
+  element's half-size, and `remove` clearing the wrong bit, both fail it).
+- The search's per-node move list no longer allocates.
+
+Same results: 150 random orders of each of the 14 lab skeletons gave byte-identical
+routes (shape digests, per-net length and vias) with the old and the new code.
+
+Before/after in one run, same machine, `RAYON_NUM_THREADS=3 ROUTE_ORDERS_STRIDE=7`
+(every 7th order: 5760 of mux2i_1's 40320), old bench binary then new one back to back;
+the VM had a load average of 16-19 on 8 cores from other jobs throughout, so absolute
+times are inflated (the slowest mux2i_1 order alone took 0.19-0.43 s on one thread in
+the same hour, depending on load):
+
+| lab | orders | legal | mean ms before | mean ms after | worst ms before | worst ms after |
+|---|---|---|---|---|---|---|
+| cplsum_1 | 5760 | 100 % | 86.3 | 35.8 | 855.7 | 496.8 |
+| mux2i_1 | 5760 | 100 % | 189.6 | 104.3 | 5436.5 | 1116.2 |
+| tgmaj_1 | 18 | 100 % | 16.8 | 13.4 | 69.9 | 30.5 |
+| xnx2_1 | 5760 | 100 % | 59.6 | 21.4 | 788.3 | 228.1 |
+
+Mean time per order falls 1.8-2.8x; the worst mux2i_1 order falls 4.9x but, at this
+load, is still 1.1 s: "each order < 1 s" is met for cplsum_1, tgmaj_1 and xnx2_1, not
+quite for mux2i_1 under load. What is left is the wave itself and the number of
+searches: mux2i_1's slowest orders run six script passes (pin-landing retries), two of
+them 64 negotiation rounds that end still sharing.
+
+## M2 lab skeletons (issue 11, part b)
+
+Same bench, `RAYON_NUM_THREADS=3`, load average about 19. ha_1 and xnx8_1: every order
+for the negotiated router, every 13th for its peers. fa28_1 and fa28_2 (13 nets) take
+about 3.4 s per order (five times that with the old code), so the 5000-order sample
+would take over an hour and a half per lab: reduced to every 50th of the 5000 (100
+orders), peers every 10th of those (`ROUTE_ORDERS_STRIDE=50 ROUTE_ORDERS_PEER_STRIDE=10`).
+
+| lab | nets | orders tried | router | legal | mean wirelength um | mean vias | mean ms/order | worst ms | time vs maze |
+|---|---|---|---|---|---|---|---|---|---|
+| ha_1 | 7 | 5040 | negotiated | 5040/5040 (100.0 %) | 38.25 | 13.3 | 69.29 | 726.0 | 0.50 |
+| ha_1 | 7 | 388 | maze | 153/388 (39.4 %) | 35.33 | 11.0 | 137.65 | 331.2 | 1.00 |
+| ha_1 | 7 | 388 | track | 0/388 (0.0 %) | - | - | 26.01 | 49.8 | 0.19 |
+| xnx8_1 | 6 | 720 | negotiated | 720/720 (100.0 %) | 24.49 | 8.8 | 3.72 | 16.9 | 1.06 |
+| xnx8_1 | 6 | 56 | maze | 56/56 (100.0 %) | 23.81 | 8.0 | 3.50 | 60.5 | 1.00 |
+| xnx8_1 | 6 | 56 | track | 0/56 (0.0 %) | - | - | 16.70 | 28.2 | 4.77 |
+| fa28_1 | 13 | 100 | negotiated | 24/100 (24.0 %) | 63.96 | 24.7 | 3430.49 | 5166.4 | 14.51 |
+| fa28_1 | 13 | 10 | maze | 0/10 (0.0 %) | - | - | 236.42 | 298.9 | 1.00 |
+| fa28_1 | 13 | 10 | track | 0/10 (0.0 %) | - | - | 47.47 | 65.0 | 0.20 |
+| fa28_2 | 13 | 100 | negotiated | 34/100 (34.0 %) | 68.18 | 24.4 | 3471.32 | 5293.1 | 13.78 |
+| fa28_2 | 13 | 10 | maze | 0/10 (0.0 %) | - | - | 251.97 | 361.2 | 1.00 |
+| fa28_2 | 13 | 10 | track | 0/10 (0.0 %) | - | - | 51.54 | 69.4 | 0.20 |
+
+cplsum_1's skeleton is in the table above (100 % of every 7th order); a second sample
+of 150 random orders per lab (used for the identical-results check) gave 52/150 on
+fa28_1 and 54/150 on fa28_2, and 150/150 on every other lab skeleton.
+
+- ha_1 and xnx8_1 reach the goal: every order routes.
+- fa28_1 and fa28_2 do not: about a third of the orders route. The failures end with
+  nets still sharing after 64 rounds in every one of the 16 script passes (hence the
+  ~3.4 s). Rerouting every negotiating net each round (classic PathFinder) instead of
+  only the sharing ones was tried on 40 orders of fa28_1 and did worse (12/40 against
+  16/40), so it was not kept.
+
+## cplsum_1 on the negotiated router (issue 11, part c)
+
+`cells/cplsum_1/cplsum_1.route` now says `router negotiated` (same order and costs); its
+wiring changed (new LEF committed; its Liberty and datasheet must be regenerated).
+`gatelabs signoff cells/cplsum_1`: Magic drc(full) 0 and kit deck 0 between taps and in
+the abutment array, LVS "Circuits match uniquely", unique against the kit (closest
+or4b_4, 16.4 um2 XOR), abutment screen 0 of 1772 junctions failing.
+`GRADE_CASES_LABS=cplsum_1 cargo test --release --test grade_cases` passes: the
+reference passes every check and each planted fault still fails as its manifest says
+(the met1-spacing island's neighbour, the wire at y 0.95-1.09 um, is where the case
+expects it).
