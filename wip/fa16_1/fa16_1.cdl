@@ -1,4 +1,4 @@
-* gatelabs__fa16_1: hybrid full adder, 15 devices. H = A xor B and HN = !H (pass nfets, pfet stack, feedback pfet, inverter); SUM = H ? !CIN : CIN; COUT = H ? CIN : A
+* gatelabs__fa16_1: hybrid full adder, 17 devices. H = A xor B and HN = !H (pass nfets, pfet stack, feedback pfet, inverter, nfet stack pulling H low at A = B = 1); SUM = H ? !CIN : CIN; COUT = H ? CIN : A
 .SUBCKT gatelabs__fa16_1 A B CIN COUT SUM VGND VNB VPB VPWR
 * XOR-XNOR module: HN = 0 when A != B (pass nfets), HN = 1 when A = B = 0 (stack)
 XMNA HN A B VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
@@ -9,6 +9,9 @@ XMPA M A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMPF HN H VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNH H HN VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMPH H HN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* nfet stack: pulls H low when A = B = 1, while HN is still at VDD - Vtn
+XMNSA H A N VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMNSB N B VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 * sum: TG passes CIN while H = 0; inverter on CIN between H and HN while H = 1
 XMNS CIN HN SUM VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMPS CIN H SUM VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15

@@ -5,7 +5,7 @@ MACRO gatelabs__fa16_1
     CLASS CORE  ;
     FOREIGN gatelabs__fa16_1  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 6.440 BY 2.720 ;
+    SIZE 7.360 BY 2.720 ;
     SYMMETRY X Y ;
     SITE unithd ;
     PIN A
@@ -13,25 +13,31 @@ MACRO gatelabs__fa16_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.595 0.255 2.765 0.585 ;
-                RECT 3.075 2.135 3.245 2.465 ;
-                RECT 1.875 1.195 2.045 1.525 ;
-                RECT 2.595 0.255 2.765 0.595 ;
-                RECT 1.875 1.105 2.045 1.445 ;
-                RECT 1.875 1.275 2.045 1.955 ;
-                RECT 1.875 1.785 2.765 1.955 ;
-                RECT 2.595 1.785 2.765 2.125 ;
-                RECT 2.595 1.955 3.005 2.125 ;
-                RECT 2.835 1.955 3.005 2.295 ;
-                RECT 2.835 2.125 3.245 2.295 ;
-                RECT 3.075 2.125 3.245 2.465 ;
-                RECT 2.595 0.425 2.765 0.595 ;
-                RECT 1.875 1.105 2.045 1.275 ;
+                RECT 3.555 0.255 3.725 0.585 ;
+                RECT 4.035 2.135 4.205 2.465 ;
+                RECT 0.915 1.195 1.085 1.525 ;
+                RECT 2.835 1.195 3.005 1.525 ;
+                RECT 3.555 0.255 3.725 0.595 ;
+                RECT 2.835 1.275 3.005 1.785 ;
+                RECT 2.595 1.615 3.005 1.785 ;
+                RECT 2.595 1.615 2.765 2.465 ;
+                RECT 2.595 2.295 4.205 2.465 ;
+                RECT 3.555 0.425 3.725 0.595 ;
+                RECT 2.835 1.275 3.005 1.445 ;
+                RECT 0.915 1.275 1.085 1.445 ;
             LAYER met1 ;
-                RECT 2.610 0.440 2.750 1.260 ;
-                RECT 1.890 1.120 2.750 1.260 ;
-                RECT 2.535 0.395 2.825 0.625 ;
-                RECT 1.815 1.075 2.105 1.305 ;
+                RECT 3.570 0.440 3.710 1.430 ;
+                RECT 2.850 1.290 3.710 1.430 ;
+                RECT 2.850 0.950 2.990 1.430 ;
+                RECT 2.610 0.950 2.990 1.090 ;
+                RECT 2.610 0.780 2.750 1.090 ;
+                RECT 0.690 0.780 2.750 0.920 ;
+                RECT 0.690 0.780 0.830 1.430 ;
+                RECT 0.690 1.290 1.070 1.430 ;
+                RECT 3.495 0.395 3.785 0.625 ;
+                RECT 2.775 1.245 3.065 1.475 ;
+                RECT 0.855 1.245 1.145 1.475 ;
+                RECT 0.830 1.245 0.855 1.430 ;
         END
     END A
     PIN B
@@ -39,22 +45,23 @@ MACRO gatelabs__fa16_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.635 0.255 1.805 0.585 ;
+                RECT 2.595 0.255 2.765 0.585 ;
                 RECT 1.395 1.195 1.565 1.525 ;
-                RECT 2.355 1.195 2.525 1.525 ;
-                RECT 1.635 0.255 1.805 0.595 ;
-                RECT 1.395 0.255 1.805 0.425 ;
-                RECT 1.395 0.255 1.565 1.445 ;
-                RECT 2.355 1.275 2.525 1.615 ;
+                RECT 3.315 1.195 3.485 1.525 ;
+                RECT 2.595 0.255 2.765 0.765 ;
+                RECT 2.355 0.595 2.765 0.765 ;
+                RECT 2.355 0.595 2.525 1.445 ;
+                RECT 3.315 1.275 3.485 1.785 ;
+                RECT 2.355 1.275 2.525 1.445 ;
                 RECT 1.395 1.275 1.565 1.445 ;
-                RECT 2.355 1.445 2.525 1.615 ;
-                RECT 1.565 0.255 1.635 0.585 ;
-                RECT 1.565 0.255 1.635 0.595 ;
+                RECT 3.315 1.615 3.485 1.785 ;
             LAYER met1 ;
-                RECT 1.410 1.290 1.550 1.600 ;
-                RECT 1.410 1.460 2.510 1.600 ;
-                RECT 1.365 1.215 1.595 1.505 ;
-                RECT 2.295 1.415 2.585 1.645 ;
+                RECT 1.410 1.290 2.510 1.430 ;
+                RECT 2.370 1.290 2.510 1.770 ;
+                RECT 2.370 1.630 3.470 1.770 ;
+                RECT 2.295 1.245 2.585 1.475 ;
+                RECT 1.335 1.245 1.625 1.475 ;
+                RECT 3.255 1.585 3.545 1.815 ;
         END
     END B
     PIN CIN
@@ -62,44 +69,40 @@ MACRO gatelabs__fa16_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 3.555 0.255 3.725 0.585 ;
-                RECT 4.035 2.135 4.205 2.465 ;
+                RECT 4.515 0.255 4.685 0.585 ;
                 RECT 4.995 2.135 5.165 2.465 ;
-                RECT 4.275 1.195 4.445 1.525 ;
-                RECT 5.715 1.195 5.885 1.525 ;
-                RECT 3.555 0.255 3.725 0.595 ;
-                RECT 4.515 1.105 4.685 1.445 ;
-                RECT 4.275 1.275 4.685 1.445 ;
-                RECT 4.275 2.125 4.685 2.295 ;
-                RECT 4.275 2.125 4.445 2.465 ;
-                RECT 4.035 2.295 4.445 2.465 ;
-                RECT 4.515 2.125 5.165 2.295 ;
-                RECT 4.995 2.125 5.165 2.465 ;
-                RECT 5.235 0.595 5.405 0.935 ;
-                RECT 5.235 0.595 6.125 0.765 ;
-                RECT 5.955 0.595 6.125 1.445 ;
-                RECT 5.715 1.275 6.125 1.445 ;
-                RECT 3.555 0.425 3.725 0.595 ;
-                RECT 4.515 1.105 4.685 1.275 ;
-                RECT 4.515 2.125 4.685 2.295 ;
-                RECT 5.235 0.765 5.405 0.935 ;
-                RECT 4.205 2.135 4.275 2.295 ;
-                RECT 4.205 2.135 4.275 2.465 ;
-                RECT 4.445 1.195 4.515 1.445 ;
-                RECT 4.445 1.195 4.515 1.275 ;
-                RECT 5.885 1.195 5.955 1.445 ;
+                RECT 5.955 2.135 6.125 2.465 ;
+                RECT 5.235 1.195 5.405 1.525 ;
+                RECT 6.675 1.195 6.845 1.525 ;
+                RECT 4.515 0.255 4.685 0.595 ;
+                RECT 5.955 0.595 6.125 0.935 ;
+                RECT 5.955 0.595 7.085 0.765 ;
+                RECT 6.915 0.595 7.085 1.445 ;
+                RECT 6.675 1.275 7.085 1.445 ;
+                RECT 5.235 1.105 5.405 1.445 ;
+                RECT 5.235 1.105 5.645 1.275 ;
+                RECT 5.475 1.105 5.645 2.295 ;
+                RECT 5.475 2.125 6.125 2.295 ;
+                RECT 5.955 2.125 6.125 2.465 ;
+                RECT 5.715 2.125 5.885 2.465 ;
+                RECT 4.995 2.295 5.885 2.465 ;
+                RECT 4.515 0.425 4.685 0.595 ;
+                RECT 5.955 0.765 6.125 0.935 ;
+                RECT 5.235 1.105 5.405 1.275 ;
+                RECT 5.885 2.135 5.955 2.465 ;
+                RECT 5.885 2.295 5.955 2.465 ;
+                RECT 5.405 1.195 5.475 1.525 ;
+                RECT 6.845 1.195 6.915 1.445 ;
+                RECT 5.405 1.105 5.475 1.445 ;
+                RECT 5.885 2.125 5.955 2.465 ;
             LAYER met1 ;
-                RECT 3.570 0.440 3.710 0.920 ;
-                RECT 3.570 0.780 4.670 0.920 ;
-                RECT 4.530 0.780 4.670 1.260 ;
-                RECT 4.530 1.120 4.670 2.280 ;
-                RECT 4.530 0.780 5.390 0.920 ;
-                RECT 3.495 0.395 3.785 0.625 ;
-                RECT 4.485 1.045 4.715 1.335 ;
-                RECT 4.455 2.095 4.745 2.325 ;
-                RECT 5.175 0.735 5.465 0.965 ;
-                RECT 4.485 0.920 4.670 1.045 ;
-                RECT 4.530 0.920 4.715 1.045 ;
+                RECT 4.530 0.440 4.670 0.920 ;
+                RECT 4.530 0.780 6.110 0.920 ;
+                RECT 5.250 0.780 5.390 1.260 ;
+                RECT 4.455 0.395 4.745 0.625 ;
+                RECT 5.895 0.735 6.185 0.965 ;
+                RECT 5.205 1.045 5.435 1.335 ;
+                RECT 5.205 0.920 5.435 1.045 ;
         END
     END CIN
     PIN COUT
@@ -107,21 +110,20 @@ MACRO gatelabs__fa16_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 3.075 0.255 3.245 0.585 ;
-                RECT 3.555 2.135 3.725 2.465 ;
-                RECT 3.075 0.255 3.245 0.595 ;
-                RECT 3.555 2.125 3.725 2.465 ;
-                RECT 3.075 0.425 3.245 0.595 ;
-                RECT 3.555 2.125 3.725 2.295 ;
+                RECT 4.035 0.255 4.205 0.585 ;
+                RECT 4.515 2.135 4.685 2.465 ;
+                RECT 4.035 0.255 4.205 0.595 ;
+                RECT 4.515 2.125 4.685 2.465 ;
+                RECT 4.035 0.425 4.205 0.595 ;
+                RECT 4.515 2.125 4.685 2.295 ;
             LAYER met1 ;
-                RECT 3.090 0.440 3.230 1.260 ;
-                RECT 3.090 1.120 3.950 1.260 ;
-                RECT 3.810 1.120 3.950 1.770 ;
-                RECT 3.810 1.630 4.190 1.770 ;
-                RECT 4.050 1.630 4.190 2.280 ;
-                RECT 3.570 2.140 4.190 2.280 ;
-                RECT 3.015 0.395 3.305 0.625 ;
-                RECT 3.495 2.095 3.785 2.325 ;
+                RECT 4.050 0.440 4.190 1.260 ;
+                RECT 4.050 1.120 4.430 1.260 ;
+                RECT 4.290 1.120 4.430 2.280 ;
+                RECT 4.290 2.140 4.670 2.280 ;
+                RECT 3.975 0.395 4.265 0.625 ;
+                RECT 4.455 2.095 4.745 2.325 ;
+                RECT 4.430 2.095 4.455 2.280 ;
         END
     END COUT
     PIN SUM
@@ -129,19 +131,19 @@ MACRO gatelabs__fa16_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 4.035 0.255 4.205 0.585 ;
-                RECT 5.475 2.135 5.645 2.465 ;
-                RECT 4.035 0.255 4.205 0.595 ;
-                RECT 5.475 2.125 5.645 2.465 ;
-                RECT 4.035 0.425 4.205 0.595 ;
-                RECT 5.475 2.125 5.645 2.295 ;
+                RECT 4.995 0.255 5.165 0.585 ;
+                RECT 6.435 2.135 6.605 2.465 ;
+                RECT 4.995 0.255 5.165 0.595 ;
+                RECT 6.435 2.125 6.605 2.465 ;
+                RECT 4.995 0.425 5.165 0.595 ;
+                RECT 6.435 2.125 6.605 2.295 ;
             LAYER met1 ;
-                RECT 4.050 0.440 5.870 0.580 ;
-                RECT 5.730 0.440 5.870 1.430 ;
-                RECT 5.490 1.290 5.870 1.430 ;
-                RECT 5.490 1.290 5.630 2.280 ;
-                RECT 3.975 0.395 4.265 0.625 ;
-                RECT 5.415 2.095 5.705 2.325 ;
+                RECT 5.010 0.440 6.830 0.580 ;
+                RECT 6.690 0.440 6.830 2.110 ;
+                RECT 6.450 1.970 6.830 2.110 ;
+                RECT 6.450 1.970 6.590 2.280 ;
+                RECT 4.935 0.395 5.225 0.625 ;
+                RECT 6.375 2.095 6.665 2.325 ;
         END
     END SUM
     PIN VGND
@@ -150,7 +152,7 @@ MACRO gatelabs__fa16_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 6.440 0.240 ;
+                RECT 0.000 -0.240 7.360 0.240 ;
         END
     END VGND
     PIN VNB
@@ -158,7 +160,7 @@ MACRO gatelabs__fa16_1
         USE GROUND ;
         PORT
             LAYER pwell ;
-                RECT 0.000 0.000 6.440 1.015 ;
+                RECT 0.000 0.000 7.360 1.015 ;
         END
     END VNB
     PIN VPB
@@ -166,7 +168,7 @@ MACRO gatelabs__fa16_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT -0.190 1.305 6.630 2.910 ;
+                RECT -0.190 1.305 7.550 2.910 ;
         END
     END VPB
     PIN VPWR
@@ -175,113 +177,122 @@ MACRO gatelabs__fa16_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0.000 2.480 6.440 2.960 ;
+                RECT 0.000 2.480 7.360 2.960 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
             RECT 0.195 0.255 0.365 0.585 ;
             RECT 0.675 0.255 0.845 0.585 ;
-            RECT 2.115 0.255 2.285 0.585 ;
-            RECT 4.515 0.255 4.685 0.585 ;
+            RECT 1.635 0.255 1.805 0.585 ;
+            RECT 3.075 0.255 3.245 0.585 ;
+            RECT 5.475 0.255 5.645 0.585 ;
             RECT 0.195 2.135 0.365 2.465 ;
             RECT 0.675 2.135 0.845 2.465 ;
-            RECT 1.155 2.135 1.325 2.465 ;
+            RECT 1.635 2.135 1.805 2.465 ;
             RECT 2.115 2.135 2.285 2.465 ;
-            RECT 5.955 2.135 6.125 2.465 ;
+            RECT 6.915 2.135 7.085 2.465 ;
             RECT 0.435 1.195 0.605 1.525 ;
-            RECT 0.915 1.195 1.085 1.525 ;
-            RECT 2.835 1.195 3.005 1.525 ;
-            RECT 3.315 1.195 3.485 1.525 ;
+            RECT 1.875 1.195 2.045 1.525 ;
             RECT 3.795 1.195 3.965 1.525 ;
-            RECT 5.235 1.195 5.405 1.525 ;
-            RECT 0.000 -0.085 6.440 0.085 ;
-            RECT 0.000 2.635 6.440 2.805 ;
-            RECT 2.115 0.255 2.285 0.935 ;
-            RECT 2.115 0.765 3.005 0.935 ;
-            RECT 2.835 0.765 3.005 1.445 ;
-            RECT 2.835 0.765 3.965 0.935 ;
+            RECT 4.275 1.195 4.445 1.525 ;
+            RECT 4.755 1.195 4.925 1.525 ;
+            RECT 6.195 1.195 6.365 1.525 ;
+            RECT 0.000 -0.085 7.360 0.085 ;
+            RECT 0.000 2.635 7.360 2.805 ;
+            RECT 3.075 0.255 3.245 0.595 ;
+            RECT 0.195 0.765 0.365 1.445 ;
+            RECT 0.195 1.275 0.605 1.445 ;
+            RECT 0.195 1.275 0.365 1.785 ;
+            RECT 0.195 1.615 0.605 1.785 ;
+            RECT 0.435 1.615 0.605 1.955 ;
+            RECT 0.435 1.785 1.325 1.955 ;
+            RECT 1.155 1.785 1.325 2.465 ;
+            RECT 1.155 2.295 1.805 2.465 ;
+            RECT 3.075 0.425 3.245 0.935 ;
+            RECT 3.075 0.765 3.965 0.935 ;
             RECT 3.795 0.765 3.965 1.445 ;
-            RECT 3.795 0.765 4.685 0.935 ;
-            RECT 4.515 0.595 4.685 0.935 ;
-            RECT 4.515 0.595 4.925 0.765 ;
-            RECT 4.755 0.255 4.925 0.765 ;
-            RECT 4.515 0.255 4.925 0.425 ;
-            RECT 0.435 1.275 0.605 1.955 ;
-            RECT 0.435 1.785 1.565 1.955 ;
-            RECT 1.395 1.785 1.565 2.465 ;
-            RECT 1.155 2.295 1.565 2.465 ;
-            RECT 2.115 0.595 2.285 0.765 ;
-            RECT 0.435 1.275 0.605 1.445 ;
-            RECT 0.195 0.255 0.365 0.935 ;
-            RECT 0.195 0.765 1.085 0.935 ;
-            RECT 0.915 0.765 1.085 1.445 ;
+            RECT 3.795 0.765 4.925 0.935 ;
+            RECT 4.755 0.765 4.925 1.445 ;
+            RECT 4.755 0.765 5.645 0.935 ;
+            RECT 5.475 0.255 5.645 0.935 ;
+            RECT 3.075 0.425 3.245 0.595 ;
+            RECT 0.195 0.765 0.365 0.935 ;
+            RECT 0.675 0.255 1.085 0.425 ;
+            RECT 0.915 0.255 1.085 0.765 ;
+            RECT 0.915 0.595 1.325 0.765 ;
+            RECT 1.155 0.595 1.325 0.935 ;
+            RECT 1.155 0.765 2.045 0.935 ;
+            RECT 1.875 0.765 2.045 1.445 ;
+            RECT 1.875 1.275 2.045 1.785 ;
             RECT 0.195 2.125 0.365 2.465 ;
-            RECT 3.315 1.275 3.485 1.615 ;
-            RECT 3.315 1.445 3.485 1.955 ;
-            RECT 3.315 1.785 4.925 1.955 ;
-            RECT 4.755 1.615 4.925 1.955 ;
-            RECT 4.755 1.615 5.165 1.785 ;
-            RECT 4.995 1.275 5.165 1.785 ;
-            RECT 4.995 1.275 5.405 1.445 ;
-            RECT 4.995 1.445 5.405 1.615 ;
-            RECT 5.235 1.445 5.405 1.955 ;
-            RECT 5.235 1.785 6.125 1.955 ;
-            RECT 5.955 1.785 6.125 2.465 ;
-            RECT 0.915 1.275 1.085 1.445 ;
+            RECT 3.795 1.785 4.445 1.955 ;
+            RECT 4.275 1.275 4.445 1.955 ;
+            RECT 4.275 1.785 5.165 1.955 ;
+            RECT 5.955 1.275 6.125 1.785 ;
+            RECT 5.955 1.275 6.365 1.445 ;
+            RECT 5.955 1.615 6.125 1.955 ;
+            RECT 5.955 1.785 7.085 1.955 ;
+            RECT 6.915 1.785 7.085 2.465 ;
+            RECT 1.875 1.615 2.045 1.785 ;
             RECT 0.195 2.125 0.365 2.295 ;
-            RECT 3.315 1.445 3.485 1.615 ;
-            RECT 0.675 -0.085 0.845 0.425 ;
+            RECT 3.795 1.785 3.965 1.955 ;
+            RECT 4.995 1.785 5.165 1.955 ;
+            RECT 5.955 1.615 6.125 1.785 ;
+            RECT 0.195 -0.085 0.365 0.425 ;
+            RECT 0.195 -0.085 1.805 0.085 ;
+            RECT 1.635 -0.085 1.805 0.425 ;
             RECT 0.675 2.295 0.845 2.805 ;
             RECT 0.675 2.635 2.285 2.805 ;
             RECT 2.115 2.295 2.285 2.805 ;
-            RECT 4.515 0.585 4.685 0.595 ;
-            RECT 4.685 0.255 4.755 0.585 ;
-            RECT 1.325 2.135 1.395 2.465 ;
-            RECT 5.165 1.275 5.235 1.525 ;
-            RECT 5.165 1.615 5.235 1.785 ;
-            RECT 5.165 1.445 5.235 1.785 ;
-            RECT 4.685 0.585 4.755 0.595 ;
+            RECT 0.845 0.255 0.915 0.585 ;
+            RECT 0.365 1.195 0.435 1.445 ;
+            RECT 0.365 1.275 0.435 1.525 ;
+            RECT 0.435 1.525 0.605 1.615 ;
+            RECT 6.125 1.275 6.195 1.525 ;
+            RECT 0.365 1.525 0.435 1.615 ;
         LAYER met1 ;
-            RECT 2.130 0.610 2.270 0.920 ;
-            RECT 1.170 0.780 2.270 0.920 ;
-            RECT 1.170 0.610 1.310 0.920 ;
-            RECT 0.450 0.610 1.310 0.750 ;
-            RECT 0.450 0.610 0.590 1.090 ;
-            RECT 0.210 0.950 0.590 1.090 ;
-            RECT 0.210 0.950 0.350 1.430 ;
-            RECT 0.210 1.290 0.590 1.430 ;
-            RECT 2.085 0.535 2.315 0.825 ;
-            RECT 0.375 1.245 0.665 1.475 ;
-            RECT 0.930 1.290 1.070 1.940 ;
-            RECT 0.210 1.800 1.070 1.940 ;
-            RECT 0.210 1.800 0.350 2.280 ;
-            RECT 0.930 1.800 3.230 1.940 ;
-            RECT 3.090 1.460 3.230 1.940 ;
-            RECT 3.090 1.460 3.470 1.600 ;
-            RECT 0.885 1.215 1.115 1.505 ;
+            RECT 0.210 0.440 3.230 0.580 ;
+            RECT 0.210 0.440 0.350 0.920 ;
+            RECT 3.015 0.395 3.305 0.625 ;
+            RECT 0.165 0.705 0.395 0.995 ;
+            RECT 1.410 1.630 2.030 1.770 ;
+            RECT 1.410 1.630 1.550 2.110 ;
+            RECT 0.210 1.970 1.550 2.110 ;
+            RECT 0.210 1.970 0.350 2.280 ;
+            RECT 1.410 1.970 3.950 2.110 ;
+            RECT 3.810 1.800 3.950 2.110 ;
+            RECT 5.010 1.800 5.150 2.110 ;
+            RECT 5.010 1.970 6.110 2.110 ;
+            RECT 5.970 1.630 6.110 2.110 ;
+            RECT 1.815 1.585 2.105 1.815 ;
             RECT 0.135 2.095 0.425 2.325 ;
-            RECT 3.255 1.415 3.545 1.645 ;
-            RECT 0.350 1.245 0.375 1.430 ;
-            RECT 3.230 1.460 3.255 1.645 ;
+            RECT 3.765 1.725 3.995 2.015 ;
+            RECT 4.965 1.725 5.195 2.015 ;
+            RECT 5.925 1.555 6.155 1.845 ;
+            RECT 0.210 0.580 0.395 0.705 ;
+            RECT 5.925 1.845 6.110 1.970 ;
         LAYER mcon ;
-            RECT 4.035 0.425 4.205 0.595 ;
-            RECT 5.475 2.125 5.645 2.295 ;
-            RECT 1.395 1.275 1.565 1.445 ;
-            RECT 2.355 1.445 2.525 1.615 ;
-            RECT 3.555 0.425 3.725 0.595 ;
-            RECT 4.515 1.105 4.685 1.275 ;
-            RECT 4.515 2.125 4.685 2.295 ;
-            RECT 5.235 0.765 5.405 0.935 ;
-            RECT 2.115 0.595 2.285 0.765 ;
-            RECT 0.435 1.275 0.605 1.445 ;
-            RECT 0.915 1.275 1.085 1.445 ;
-            RECT 0.195 2.125 0.365 2.295 ;
-            RECT 3.315 1.445 3.485 1.615 ;
             RECT 3.075 0.425 3.245 0.595 ;
-            RECT 3.555 2.125 3.725 2.295 ;
-            RECT 2.595 0.425 2.765 0.595 ;
-            RECT 1.875 1.105 2.045 1.275 ;
+            RECT 0.195 0.765 0.365 0.935 ;
+            RECT 4.035 0.425 4.205 0.595 ;
+            RECT 4.515 2.125 4.685 2.295 ;
+            RECT 2.355 1.275 2.525 1.445 ;
+            RECT 1.395 1.275 1.565 1.445 ;
+            RECT 3.315 1.615 3.485 1.785 ;
+            RECT 1.875 1.615 2.045 1.785 ;
+            RECT 0.195 2.125 0.365 2.295 ;
+            RECT 3.795 1.785 3.965 1.955 ;
+            RECT 4.995 1.785 5.165 1.955 ;
+            RECT 5.955 1.615 6.125 1.785 ;
+            RECT 3.555 0.425 3.725 0.595 ;
+            RECT 2.835 1.275 3.005 1.445 ;
+            RECT 0.915 1.275 1.085 1.445 ;
+            RECT 4.515 0.425 4.685 0.595 ;
+            RECT 5.955 0.765 6.125 0.935 ;
+            RECT 5.235 1.105 5.405 1.275 ;
+            RECT 4.995 0.425 5.165 0.595 ;
+            RECT 6.435 2.125 6.605 2.295 ;
     END
 END gatelabs__fa16_1
 END LIBRARY

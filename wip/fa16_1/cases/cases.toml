@@ -1,9 +1,9 @@
 # Grader cases of lab fa16_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
 #
 # Reference geometry (built from cells/fa16_1): strip token i at x = 0.28 + 0.24 i, n
-# contacts at y = 0.42, p contacts at y = 2.30, gate contacts at y = 1.36. n tokens: H (0)
-# HN VGND . . . B (6) A HN (8) B A HN COUT (12) H (13) CIN HN SUM CIN HN (18); the gate
-# column at x 3.40 (net H) selects CIN onto COUT (n) and A onto COUT (p).
+# contacts at y = 0.42, p contacts at y = 2.30, gate contacts at y = 1.36. n tokens: VGND (0)
+# HN H (2) A ~N B VGND (6) . . . B (10) A HN (12) B A HN COUT (16) H (17) CIN HN SUM CIN
+# HN (22); the gate column at x 4.36 (net H) selects CIN onto COUT (n) and A onto COUT (p).
 
 [[case]]
 name = "reference"
@@ -11,29 +11,30 @@ submission = "../../../cells/fa16_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
 # The planted M2 fault: the carry stage's select cut. The poly licon of the gate column at
-# x 3.40 (net H) is gone, so the carry transmission gates' nfet (CIN) and pfet (A) float.
+# x 4.36 (net H) is gone, so the carry transmission gates' nfet (CIN) and pfet (A) float.
 [[case]]
 name = "carry_select_cut"
 made = "edit"
-edits = [{ op = "remove", layer = [66, 44], box = [3.32, 1.28, 3.48, 1.44] }]
+edits = [{ op = "remove", layer = [66, 44], box = [4.28, 1.28, 4.44, 1.44] }]
 fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.50 x 0.17 um met1 island 0.10 um from a met1 wire: met1 spacing (m1.2 is 0.14 um).
+# A 0.50 x 0.17 um met1 island 0.10 um above the met1 wire at y 1.97-2.11 (and 0.10 um
+# below the VPWR rail): met1 spacing (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [4.85, 1.06, 5.35, 1.23] }]
+edits = [{ op = "add", layer = [68, 20], box = [2.00, 2.21, 2.50, 2.38] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
 
-# The licon joining the pass pair's shared node (n, x 2.20) to net HN is gone.
+# The licon joining the pass pair's shared node (n, x 3.16) to net HN is gone.
 [[case]]
 name = "no_contact"
 made = "edit"
-edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
+edits = [{ op = "remove", layer = [66, 44], box = [3.08, 0.34, 3.24, 0.50] }]
 fails = ["lvs"]
 passes = ["build", "template", "extract"]
 

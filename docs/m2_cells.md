@@ -17,7 +17,7 @@ checked at ss -40 C.
 | xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.36 / 0.51 (A->XN rise / B->X rise; were 0.35 / 0.92) | full at both corners |
 | ha_1 | 12 | 11 | <= 10 (missed, see below) | 0.35 / 0.51 (A->SUM fall; were 0.42 / 1.15) | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
-| fa16_1 | 15 | 14 | <= 16 | withdrawn to `wip/fa16_1`: does not switch in the window at ss -40 C / ss 27 C (wip/README.md) | full at tt 27 C and ss 125 C (grader sim) |
+| fa16_1 | 17 (15 + the A.B stack on H) | 16 | <= 16 | still in `wip/fa16_1`: switches at ss 27 C now, but SUM's rise misses the window at ss -40 C with 181 fF (see "fa16_1 at ss -40 C" below) | full at tt 27 C and ss 125 C (grader sim) |
 | fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 | not characterized yet | full at both corners (grader sim) |
 | fa28_2 | 28 (both inverters in two fingers) | 18 | <= 18 | not characterized yet | full at both corners (grader sim) |
 
@@ -118,6 +118,61 @@ characterizes the three cells at ss_n40C_1v60 with 3x3 tables (fastest slew; 0.5
 and 181 fF) on every `make test`; on the cells as first drawn it failed for all three
 (xnx8_1 A->X at 9.5 fF, ha_1 A->COUT at 0.5 fF, cplsum_1 CIN->S at 181 fF).
 
+## fa16_1 at ss -40 C: the stack fix, and what is still open
+
+The withdrawn fa16_1 (15 devices, 14 sites) failed characterization at ss_n40C_1v60 first at
+A->COUT (rise, `!A&B&!CIN`, smallest load): when A = B = 1, HN rises through the pass
+nfets only to VDD - Vtn, so H falls as slowly as in xnx8_1 before its fix, and COUT's TG
+(pfet gated by H) and the SUM stage wait on H. H also feeds the SUM inverter's pfet source,
+so with SUM high and CIN = 0 SUM's load drains into H while it falls. A bench of all 56
+ordered input transitions with 181 fF on both outputs (ss -40 C 1.60 V, ideal 20 ps
+edges, the extracted netlist with C; 50 %-to-50 %) compared the candidates on the
+extracted netlist with devices edited in:
+
+| fa16_1 variant | worst delay, 181 fF | note |
+|---|---|---|
+| as withdrawn | 15.5 ns (SUM 100->110); COUT 010->110 still at 1.16 V after 20 ns | window 3 ns + 60 kOhm x 181 fF = 13.9 ns |
+| H inverter nfet lvt (no added device) | 13.3 ns (SUM 011->111) | 4 % margin; an lvt strip also needs 0.76 um from the side |
+| A.B nfet stack pulling H low (two devices, as in xnx8_1 / ha_1) | 9.8 ns (SUM 011->100, the CIN path) | adopted |
+
+Drawn with the stack (n: VGND-[HN]-H-[A]-N-[B]-VGND as in xnx8_1; p: the A.B stack over
+the nfet stack, then the feedback pfet), fa16_1 has 17 devices in 16 sites (7.36 um, the
+kit fa_1's width); the negotiated router routes it (`order HN COUT B H A CIN SUM`,
+`cost met1=10 bend=30`, found by a random search: 5 of 60 orders at that cost). It signs
+off (Magic `drc(full)` 0 and the kit deck 0 between taps, in the array and in the
+abutment pairs; LVS unique) and its lab's cases grade as their manifest says (reference
+passes; carry-select cut, missing contact and skeleton fail LVS; the met1 island fails
+both DRCs), with their coordinates moved to the new layout.
+
+Characterized in all nine corners (7x7 tables, into `build/`, not committed), eight pass,
+ss 27 C among them. **ss -40 C still fails**, on a second, independent weakness:
+A->SUM rise in `!A&!B&!CIN` at the largest load (181 fF) does not reach 80 % inside the
+window. SUM then rises through two hvt pfets in series (the H inverter's pfet and the
+SUM inverter's pfet, whose source is H). SUM rise 000->100 at 181 fF, ss -40 C, time from
+the A edge to 80 % of VDD, with the two pfets' widths edited in the extracted netlist of
+the stack layout:
+
+| H inverter pfet / SUM inverter pfet | to 80 % |
+|---|---|
+| 0.64 / 0.64 um (drawn) | 16.8 ns |
+| 0.72 / 0.72 | 14.5 ns |
+| 0.80 / 0.64, 0.64 / 0.80 | 14.5, 15.1 ns |
+| 0.80 / 0.80 (the widest that keeps the gate-contact row at 1.36 um) | 12.8 ns |
+| two fingers each (1.28 / 1.28) | 7.6 ns |
+
+0.80 / 0.80 would pass by 8 % but did not route: 370 order/cost trials (90 orders at
+`met1=10 bend=30`, 50 each at `met1=5` and `met1=2` with `bend=30`, 40 each at
+`met1=1 share=300 growth=130` and `met1=0`) found none; the wider p diffusion at both
+ends of the cell takes the li1 lane above the gate contacts. Two fingers need two more
+gate columns on the p strip, which is at 29 columns, the most 16 sites hold; a placement
+that fills the p strip's seven empty middle columns would need split columns (`/net`)
+under the carry TGs. That is what is left before fa16_1 can return.
+
+A router gap seen on the way: order `B H A CIN COUT HN SUM` at `met1=10 bend=30` routes
+without a router error, yet the layout has li.3 (li1 spacing) x4 in Magic and x2 in the
+kit deck near (3.15-3.30, 1.45-1.53) um, by the gate contacts of column 13: the router's
+own checker passed a wire that the decks reject.
+
 ## Generator capabilities added for M2
 
 - Per-device widths in a strip: a gate token `net@<um>`. The diffusion steps beside that
@@ -186,8 +241,8 @@ and 181 fF) on every `make test`; on the cells as first drawn it failed for all 
   its COUT pin, and LVS failed on pin matching. The cell's own met1 left the block router
   no clean way in. Re-routed with `met1=10` (met1 ten times dearer than li1) it signs off
   as before, and the block passes.
-- fa16_1 has 15 devices, one fewer than the seed's 16, and no devices were added: every
-  output reaches the rails. H and HN are full swing (the xnx8_1 module with its feedback
+- fa16_1 had 15 devices, one fewer than the seed's 16, as first drawn; it now has 17, the
+  A.B stack on H added for the cold corner (above). Every output reaches the rails. H and HN are full swing (the xnx8_1 module with its feedback
   pfet and inverter). SUM passes CIN through a full transmission gate or comes from the
   inverter powered from H and HN. COUT passes CIN or A through full transmission gates.
 - fa28_1's COUT inverter has n fingers of 0.42 um, not 0.36 um. Magic extracts a 0.36 um

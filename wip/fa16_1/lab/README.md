@@ -9,23 +9,26 @@ wide, VGND and VPWR met1 rails 0.48 um wide):
 After the 16-transistor DCVSL-CPL-TG hybrid adder: H = A xor B, SUM = H xor CIN,
 COUT = A.H' + CIN.H. H and HN = !H come from the XOR-XNOR module of lab xnx8_1: two pass
 nfets make HN's 0s, a pfet stack A.B its 1 at A = B = 0, a feedback pfet gated by H
-restores its 1 at A = B = 1, and an inverter drives H = !HN. (A true DCVSL pull-down for
+restores its 1 at A = B = 1, an inverter drives H = !HN, and an nfet stack A.B pulls H
+low at A = B = 1 (HN then sits at VDD - Vtn, near the inverter's switching point; without
+the stack H falls too slowly at the slow cold corner). (A true DCVSL pull-down for
 H would need !A and !B, two more inverters; the feedback pfet does the cross-coupled
 load's work.) SUM: a transmission gate (nfet gated by HN, pfet by H) passes CIN while
 H = 0; while H = 1 an inverter on CIN, powered from H and HN instead of the rails, drives
-!CIN. COUT: transmission gates pass CIN while H = 1 and A while H = 0. Fifteen devices,
-one fewer than the paper's sixteen, and every output reaches the rails: each is passed
-through a full transmission gate or driven from H and HN, which are full swing.
+!CIN. COUT: transmission gates pass CIN while H = 1 and A while H = 0. Seventeen devices,
+one more than the paper's sixteen (the stack), and every output reaches the rails: each
+is passed through a full transmission gate or driven from H and HN, which are full swing.
 
 ## What to do
 
 Start from the skeleton in this folder:
 
-- `skeleton.sym`: the reference's 15 devices placed (n w=0.52, p w=0.64, the feedback
-  pfet 0.42, L=0.15). n: the H inverter, then the pass pair B-A-HN-B-A, which shares A
+- `skeleton.sym`: the reference's 17 devices placed (n w=0.52, p w=0.64, the feedback
+  pfet 0.42, L=0.15). n: the H inverter and the stack VGND-HN-H-A-B-VGND (sharing H),
+  then the pass pair B-A-HN-B-A, which shares A
   with the carry TG nfet A-HN-COUT, the carry TG nfet COUT-H-CIN, the SUM TG nfet
-  CIN-HN-SUM and the CIN inverter's nfet SUM-CIN-HN; p: the H inverter, the feedback pfet,
-  the stack HN-B-A-VPWR (middle uncontacted), the carry TG pfets A-H-COUT-HN-CIN, and,
+  CIN-HN-SUM and the CIN inverter's nfet SUM-CIN-HN; p: the H inverter, the stack
+  VPWR-A-B-HN (middle uncontacted), the feedback pfet, the carry TG pfets A-H-COUT-HN-CIN, and,
   beyond the n run, the SUM TG pfet CIN-H-SUM and the CIN inverter's pfet SUM-CIN-H.
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
