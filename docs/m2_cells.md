@@ -163,10 +163,16 @@ the stack layout:
 0.80 / 0.80 would pass by 8 % but did not route: 370 order/cost trials (90 orders at
 `met1=10 bend=30`, 50 each at `met1=5` and `met1=2` with `bend=30`, 40 each at
 `met1=1 share=300 growth=130` and `met1=0`) found none; the wider p diffusion at both
-ends of the cell takes the li1 lane above the gate contacts. Two fingers need two more
-gate columns on the p strip, which is at 29 columns, the most 16 sites hold; a placement
-that fills the p strip's seven empty middle columns would need split columns (`/net`)
-under the carry TGs. That is what is left before fa16_1 can return.
+ends of the cell takes the li1 lane above the gate contacts. Two fingers fit without split
+columns: a search over Euler trails of both strips (two runs each) found placements 27
+columns wide (15 sites), for example
+`strip n w=0.52 : VGND B ~N A H HN VGND . . . . . . . B A HN B A HN COUT H CIN HN SUM CIN HN`
+under `strip p w=0.64 : HN B ~M A VPWR HN H CIN SUM H CIN HN COUT H A . . . . . HN H@0.42 VPWR HN H CIN SUM`
+(the p strip's first run carries one finger of each inverter pfet, the second run the
+feedback pfet and the other fingers). It did not route in 120 trials (60 orders at
+`met1=10 bend=30` and at `met1=2 bend=30`); the other placements of that width, or one
+more site for routing room, are the next thing to try. That is what is left before
+fa16_1 can return.
 
 A router gap seen on the way: order `B H A CIN COUT HN SUM` at `met1=10 bend=30` routes
 without a router error, yet the layout has li.3 (li1 spacing) x4 in Magic and x2 in the
