@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0082910;
-            rise_capacitance : 0.0049851;
-            fall_capacitance : 0.011597;
+            capacitance : 0.0088000;
+            rise_capacitance : 0.0054434;
+            fall_capacitance : 0.012157;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010472;
-            rise_capacitance : 0.0010466;
-            fall_capacitance : 0.0010478;
+            capacitance : 0.0010693;
+            rise_capacitance : 0.0010687;
+            fall_capacitance : 0.0010700;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057817;
-            rise_capacitance : 0.00057869;
-            fall_capacitance : 0.00057765;
+            capacitance : 0.00057301;
+            rise_capacitance : 0.00057359;
+            fall_capacitance : 0.00057243;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.090237;
+            max_capacitance : 0.089653;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11112, 0.12358, 0.15583, 0.23837, 0.44960, 1.0024, 2.4717", \
-                        "0.11458, 0.12703, 0.15922, 0.24167, 0.45295, 1.0058, 2.4752", \
-                        "0.12254, 0.13489, 0.16680, 0.24882, 0.46016, 1.0135, 2.4831", \
-                        "0.14172, 0.15383, 0.18511, 0.26619, 0.47743, 1.0317, 2.5021", \
-                        "0.19344, 0.20624, 0.23618, 0.30712, 0.51782, 1.0729, 2.5446", \
-                        "0.34421, 0.36142, 0.40243, 0.49184, 0.67985, 1.1654, 2.6378", \
-                        "0.66540, 0.68801, 0.74240, 0.86365, 1.1104, 1.6104, 2.9032");
+                    values ("0.11998, 0.13224, 0.16417, 0.24613, 0.45637, 1.0082, 2.4769", \
+                        "0.12346, 0.13568, 0.16754, 0.24944, 0.45981, 1.0117, 2.4805", \
+                        "0.13127, 0.14338, 0.17489, 0.25637, 0.46701, 1.0195, 2.4885", \
+                        "0.14948, 0.16135, 0.19230, 0.27300, 0.48388, 1.0376, 2.5074", \
+                        "0.20073, 0.21296, 0.24180, 0.31359, 0.52397, 1.0787, 2.5500", \
+                        "0.35462, 0.37115, 0.41097, 0.49862, 0.68548, 1.1707, 2.6434", \
+                        "0.68067, 0.70230, 0.75506, 0.87392, 1.1178, 1.6163, 2.9087");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097213, 0.10419, 0.12115, 0.16181, 0.26095, 0.50524, 1.1059", \
-                        "0.10094, 0.10793, 0.12491, 0.16560, 0.26472, 0.50903, 1.1097", \
-                        "0.11174, 0.11871, 0.13565, 0.17636, 0.27552, 0.51983, 1.1204", \
-                        "0.13904, 0.14592, 0.16282, 0.20361, 0.30292, 0.54725, 1.1478", \
-                        "0.19129, 0.19822, 0.21523, 0.25647, 0.35624, 0.60112, 1.2023", \
-                        "0.28651, 0.29365, 0.31081, 0.35161, 0.45181, 0.69993, 1.3038", \
-                        "0.47765, 0.48555, 0.50379, 0.54491, 0.64387, 0.89054, 1.5025");
+                    values ("0.10243, 0.10905, 0.12536, 0.16509, 0.26304, 0.50568, 1.1032", \
+                        "0.10622, 0.11285, 0.12918, 0.16893, 0.26691, 0.50952, 1.1070", \
+                        "0.11708, 0.12369, 0.14001, 0.17980, 0.27781, 0.52044, 1.1180", \
+                        "0.14435, 0.15092, 0.16728, 0.20720, 0.30534, 0.54800, 1.1455", \
+                        "0.19689, 0.20350, 0.21993, 0.26027, 0.35877, 0.60176, 1.1996", \
+                        "0.29291, 0.29971, 0.31631, 0.35635, 0.45504, 0.70045, 1.3004", \
+                        "0.48526, 0.49266, 0.51006, 0.55046, 0.64822, 0.89228, 1.4984");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056271, 0.069376, 0.10459, 0.19964, 0.45483, 1.1371, 2.9593", \
-                        "0.056344, 0.069436, 0.10483, 0.19993, 0.45504, 1.1372, 2.9596", \
-                        "0.056324, 0.069392, 0.10469, 0.19980, 0.45502, 1.1372, 2.9593", \
-                        "0.056548, 0.069554, 0.10482, 0.19984, 0.45496, 1.1372, 2.9593", \
-                        "0.064566, 0.076260, 0.10667, 0.20075, 0.45510, 1.1370, 2.9593", \
-                        "0.083219, 0.098886, 0.13697, 0.21906, 0.45725, 1.1373, 2.9596", \
-                        "0.10112, 0.12209, 0.17211, 0.28387, 0.51028, 1.1417, 2.9596");
+                    values ("0.065779, 0.078877, 0.11434, 0.20936, 0.46460, 1.1469, 2.9691", \
+                        "0.065774, 0.078926, 0.11429, 0.20957, 0.46454, 1.1468, 2.9692", \
+                        "0.065795, 0.078866, 0.11442, 0.20941, 0.46447, 1.1468, 2.9690", \
+                        "0.066013, 0.079057, 0.11437, 0.20963, 0.46450, 1.1467, 2.9690", \
+                        "0.074051, 0.084716, 0.11568, 0.21011, 0.46455, 1.1469, 2.9693", \
+                        "0.095389, 0.11079, 0.14735, 0.22804, 0.46619, 1.1468, 2.9692", \
+                        "0.11643, 0.13640, 0.18464, 0.29415, 0.51880, 1.1510, 2.9692");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035489, 0.041842, 0.058476, 0.10043, 0.20083, 0.43698, 1.0096", \
-                        "0.035516, 0.041850, 0.058475, 0.10045, 0.20087, 0.43701, 1.0096", \
-                        "0.035541, 0.041871, 0.058493, 0.10045, 0.20079, 0.43699, 1.0096", \
-                        "0.041614, 0.047726, 0.063246, 0.10179, 0.20082, 0.43698, 1.0095", \
-                        "0.058296, 0.064668, 0.079670, 0.11502, 0.20475, 0.43731, 1.0098", \
-                        "0.090658, 0.099118, 0.11772, 0.15560, 0.23556, 0.44674, 1.0117", \
-                        "0.14836, 0.16023, 0.18747, 0.24109, 0.33374, 0.51571, 1.0305");
+                    values ("0.039752, 0.045978, 0.062280, 0.10348, 0.20277, 0.43741, 1.0077", \
+                        "0.039761, 0.045970, 0.062271, 0.10353, 0.20278, 0.43747, 1.0078", \
+                        "0.040162, 0.046688, 0.062902, 0.10368, 0.20288, 0.43747, 1.0078", \
+                        "0.045705, 0.051933, 0.067849, 0.10617, 0.20269, 0.43737, 1.0077", \
+                        "0.062028, 0.068334, 0.083265, 0.11898, 0.20847, 0.43757, 1.0079", \
+                        "0.094860, 0.10319, 0.12147, 0.15918, 0.23847, 0.44989, 1.0095", \
+                        "0.15401, 0.16597, 0.19226, 0.24549, 0.33725, 0.51780, 1.0334");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030515, 0.033691, 0.041938, 0.063011, 0.12106, 0.27526, 0.68472", \
-                        "0.030895, 0.034047, 0.042214, 0.063226, 0.12100, 0.27513, 0.68439", \
-                        "0.032845, 0.035893, 0.043906, 0.064835, 0.12137, 0.27566, 0.68502", \
-                        "0.038856, 0.041914, 0.049882, 0.070705, 0.12543, 0.27886, 0.68850", \
-                        "0.053331, 0.056772, 0.065428, 0.086921, 0.14195, 0.28855, 0.69868", \
-                        "0.087016, 0.090914, 0.10075, 0.12479, 0.18244, 0.32816, 0.72333", \
-                        "0.16352, 0.16816, 0.17969, 0.20734, 0.27224, 0.42493, 0.81183");
+                    values ("0.032660, 0.035802, 0.044064, 0.065309, 0.12292, 0.27675, 0.68576", \
+                        "0.033026, 0.036122, 0.044256, 0.065395, 0.12278, 0.27660, 0.68571", \
+                        "0.035037, 0.038054, 0.046011, 0.066935, 0.12308, 0.27711, 0.68624", \
+                        "0.041190, 0.044192, 0.052067, 0.072817, 0.12757, 0.28022, 0.68966", \
+                        "0.055899, 0.059240, 0.067781, 0.089145, 0.14410, 0.28990, 0.69984", \
+                        "0.089980, 0.093790, 0.10348, 0.12730, 0.18473, 0.33032, 0.72457", \
+                        "0.16732, 0.17182, 0.18311, 0.21043, 0.27494, 0.42728, 0.81399");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026265, 0.024756, 0.020653, 0.0094599, -0.020691, -0.10137, -0.31693", \
-                        "0.025939, 0.024427, 0.020345, 0.0091354, -0.021001, -0.10170, -0.31731", \
-                        "0.025685, 0.024170, 0.020067, 0.0088942, -0.021242, -0.10195, -0.31752", \
-                        "0.025856, 0.024322, 0.020192, 0.0090472, -0.021055, -0.10172, -0.31727", \
-                        "0.027269, 0.025691, 0.021512, 0.010337, -0.019760, -0.10037, -0.31592", \
-                        "0.031528, 0.029888, 0.025607, 0.014329, -0.015785, -0.096410, -0.31186", \
-                        "0.065510, 0.060861, 0.050269, 0.028488, -0.0051874, -0.085848, -0.30136");
+                    values ("0.028417, 0.026853, 0.022674, 0.011380, -0.018910, -0.099681, -0.31527", \
+                        "0.028087, 0.026559, 0.022366, 0.011061, -0.019217, -0.099988, -0.31561", \
+                        "0.027847, 0.026303, 0.022135, 0.010838, -0.019439, -0.10019, -0.31580", \
+                        "0.028000, 0.026434, 0.022282, 0.011041, -0.019192, -0.099961, -0.31556", \
+                        "0.029339, 0.027758, 0.023571, 0.012345, -0.017849, -0.098576, -0.31420", \
+                        "0.033526, 0.031900, 0.027627, 0.016341, -0.013824, -0.094554, -0.31011", \
+                        "0.063906, 0.059521, 0.049325, 0.027976, -0.0032148, -0.083934, -0.29956");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11112, 0.12358, 0.15583, 0.23837, 0.44960, 1.0024, 2.4717", \
-                        "0.11458, 0.12703, 0.15922, 0.24167, 0.45295, 1.0058, 2.4752", \
-                        "0.12254, 0.13489, 0.16680, 0.24882, 0.46016, 1.0135, 2.4831", \
-                        "0.14172, 0.15383, 0.18511, 0.26619, 0.47743, 1.0317, 2.5021", \
-                        "0.18235, 0.19473, 0.22632, 0.30712, 0.51782, 1.0729, 2.5446", \
-                        "0.26115, 0.27429, 0.30746, 0.39108, 0.60554, 1.1634, 2.6378", \
-                        "0.41466, 0.42928, 0.46544, 0.55466, 0.77978, 1.3546, 2.8415");
+                    values ("0.11998, 0.13224, 0.16417, 0.24613, 0.45637, 1.0082, 2.4769", \
+                        "0.12346, 0.13568, 0.16754, 0.24944, 0.45981, 1.0117, 2.4805", \
+                        "0.13127, 0.14338, 0.17489, 0.25637, 0.46701, 1.0195, 2.4885", \
+                        "0.14948, 0.16135, 0.19230, 0.27300, 0.48388, 1.0376, 2.5074", \
+                        "0.19040, 0.20236, 0.23324, 0.31359, 0.52397, 1.0787, 2.5500", \
+                        "0.27043, 0.28313, 0.31564, 0.39844, 0.61180, 1.1693, 2.6434", \
+                        "0.42543, 0.43954, 0.47495, 0.56337, 0.78751, 1.3609, 2.8473");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097213, 0.10419, 0.12115, 0.16181, 0.26095, 0.50524, 1.1059", \
-                        "0.10094, 0.10793, 0.12491, 0.16560, 0.26472, 0.50903, 1.1097", \
-                        "0.11174, 0.11871, 0.13565, 0.17636, 0.27552, 0.51983, 1.1204", \
-                        "0.13904, 0.14592, 0.16282, 0.20361, 0.30292, 0.54725, 1.1478", \
-                        "0.19129, 0.19822, 0.21523, 0.25647, 0.35624, 0.60112, 1.2023", \
-                        "0.28651, 0.29365, 0.31081, 0.35161, 0.45181, 0.69993, 1.3038", \
-                        "0.47765, 0.48555, 0.50379, 0.54491, 0.64387, 0.89054, 1.5025");
+                    values ("0.10243, 0.10905, 0.12536, 0.16509, 0.26304, 0.50568, 1.1032", \
+                        "0.10622, 0.11285, 0.12918, 0.16893, 0.26691, 0.50952, 1.1070", \
+                        "0.11708, 0.12369, 0.14001, 0.17980, 0.27781, 0.52044, 1.1180", \
+                        "0.14435, 0.15092, 0.16728, 0.20720, 0.30534, 0.54800, 1.1455", \
+                        "0.19689, 0.20350, 0.21993, 0.26027, 0.35877, 0.60176, 1.1996", \
+                        "0.29291, 0.29971, 0.31631, 0.35635, 0.45504, 0.70045, 1.3004", \
+                        "0.48526, 0.49266, 0.51006, 0.55046, 0.64822, 0.89228, 1.4984");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056271, 0.069376, 0.10459, 0.19964, 0.45483, 1.1371, 2.9593", \
-                        "0.056344, 0.069436, 0.10483, 0.19993, 0.45504, 1.1372, 2.9596", \
-                        "0.056324, 0.069392, 0.10469, 0.19980, 0.45502, 1.1372, 2.9593", \
-                        "0.056548, 0.069554, 0.10482, 0.19984, 0.45496, 1.1372, 2.9593", \
-                        "0.059165, 0.072063, 0.10667, 0.20075, 0.45510, 1.1370, 2.9593", \
-                        "0.063037, 0.075831, 0.11044, 0.20421, 0.45725, 1.1373, 2.9596", \
-                        "0.067687, 0.080869, 0.11500, 0.20905, 0.46325, 1.1417, 2.9596");
+                    values ("0.065779, 0.078877, 0.11434, 0.20936, 0.46460, 1.1469, 2.9691", \
+                        "0.065774, 0.078926, 0.11429, 0.20957, 0.46454, 1.1468, 2.9692", \
+                        "0.065795, 0.078866, 0.11442, 0.20941, 0.46447, 1.1468, 2.9690", \
+                        "0.066013, 0.079057, 0.11437, 0.20963, 0.46450, 1.1467, 2.9690", \
+                        "0.067920, 0.080705, 0.11568, 0.21011, 0.46455, 1.1469, 2.9693", \
+                        "0.072450, 0.084806, 0.11944, 0.21293, 0.46619, 1.1468, 2.9692", \
+                        "0.077206, 0.090207, 0.12454, 0.21832, 0.47197, 1.1510, 2.9692");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035489, 0.041842, 0.058476, 0.10043, 0.20076, 0.43697, 1.0096", \
-                        "0.035516, 0.041850, 0.058475, 0.10045, 0.20077, 0.43697, 1.0096", \
-                        "0.035541, 0.041871, 0.058493, 0.10045, 0.20074, 0.43696, 1.0096", \
-                        "0.035862, 0.042110, 0.058642, 0.10051, 0.20082, 0.43698, 1.0095", \
-                        "0.039472, 0.045217, 0.060952, 0.10194, 0.20148, 0.43731, 1.0098", \
-                        "0.045785, 0.050827, 0.064748, 0.10364, 0.20351, 0.44090, 1.0117", \
-                        "0.056712, 0.061440, 0.073788, 0.10829, 0.20364, 0.44106, 1.0208");
+                    values ("0.039752, 0.045978, 0.062280, 0.10348, 0.20265, 0.43739, 1.0077", \
+                        "0.039761, 0.045970, 0.062271, 0.10348, 0.20267, 0.43735, 1.0076", \
+                        "0.039772, 0.045995, 0.062283, 0.10348, 0.20267, 0.43738, 1.0076", \
+                        "0.040132, 0.046263, 0.062438, 0.10352, 0.20269, 0.43737, 1.0077", \
+                        "0.043386, 0.049029, 0.064451, 0.10468, 0.20322, 0.43757, 1.0079", \
+                        "0.049649, 0.054598, 0.068427, 0.10647, 0.20455, 0.44040, 1.0095", \
+                        "0.060756, 0.065238, 0.077403, 0.11144, 0.20523, 0.44016, 1.0164");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066592, 0.077023, 0.10430, 0.17484, 0.35831, 0.84321, 2.1353", \
-                        "0.072042, 0.082397, 0.10947, 0.17984, 0.36342, 0.84855, 2.1407", \
-                        "0.085508, 0.095616, 0.12229, 0.19239, 0.37615, 0.86168, 2.1543", \
-                        "0.11920, 0.12911, 0.15533, 0.22476, 0.40847, 0.89452, 2.1876", \
-                        "0.19344, 0.20624, 0.23618, 0.30557, 0.48864, 0.97481, 2.2686", \
-                        "0.34421, 0.36142, 0.40243, 0.49184, 0.67985, 1.1654, 2.4591", \
-                        "0.66540, 0.68801, 0.74240, 0.86365, 1.1104, 1.6104, 2.9032");
+                    values ("0.071107, 0.081439, 0.10874, 0.17972, 0.36393, 0.84941, 2.1418", \
+                        "0.076611, 0.086838, 0.11389, 0.18456, 0.36879, 0.85454, 2.1471", \
+                        "0.090386, 0.10036, 0.12694, 0.19705, 0.38119, 0.86744, 2.1605", \
+                        "0.12445, 0.13426, 0.16032, 0.22965, 0.41337, 0.89990, 2.1936", \
+                        "0.20073, 0.21296, 0.24180, 0.31085, 0.49371, 0.97994, 2.2742", \
+                        "0.35462, 0.37115, 0.41097, 0.49862, 0.68548, 1.1707, 2.4644", \
+                        "0.68067, 0.70230, 0.75506, 0.87392, 1.1178, 1.6163, 2.9087");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043943, 0.050685, 0.067296, 0.10776, 0.20694, 0.45137, 1.0522", \
-                        "0.040307, 0.047152, 0.063899, 0.10447, 0.20373, 0.44822, 1.0491", \
-                        "0.037136, 0.044109, 0.060702, 0.10129, 0.20057, 0.44511, 1.0460", \
-                        "0.031548, 0.039466, 0.057749, 0.099057, 0.19761, 0.44168, 1.0421", \
-                        "0.014763, 0.024650, 0.047365, 0.094347, 0.19683, 0.43949, 1.0388", \
-                        "-0.037544, -0.023961, 0.0073357, 0.070647, 0.19121, 0.44499, 1.0428", \
-                        "-0.18100, -0.16162, -0.11774, -0.026632, 0.14224, 0.44507, 1.0684");
+                    values ("0.049030, 0.055579, 0.071904, 0.11198, 0.21049, 0.45359, 1.0516", \
+                        "0.045559, 0.052195, 0.068643, 0.10883, 0.20743, 0.45071, 1.0487", \
+                        "0.042338, 0.049001, 0.065486, 0.10581, 0.20457, 0.44790, 1.0461", \
+                        "0.036130, 0.043831, 0.061951, 0.10347, 0.20194, 0.44528, 1.0433", \
+                        "0.020002, 0.029419, 0.051482, 0.097972, 0.20069, 0.44363, 1.0416", \
+                        "-0.030360, -0.017687, 0.012395, 0.074582, 0.19434, 0.44845, 1.0470", \
+                        "-0.17047, -0.15263, -0.11084, -0.021393, 0.14604, 0.44784, 1.0715");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047180, 0.060347, 0.095092, 0.18816, 0.43548, 1.0966, 2.8621", \
-                        "0.047311, 0.060402, 0.095070, 0.18802, 0.43544, 1.0967, 2.8621", \
-                        "0.047290, 0.060439, 0.095088, 0.18791, 0.43549, 1.0966, 2.8623", \
-                        "0.049050, 0.061187, 0.095353, 0.18818, 0.43559, 1.0967, 2.8624", \
-                        "0.064566, 0.076260, 0.10537, 0.18992, 0.43560, 1.0965, 2.8624", \
-                        "0.083219, 0.098886, 0.13697, 0.21906, 0.44095, 1.0968, 2.8622", \
-                        "0.10112, 0.12209, 0.17211, 0.28387, 0.51028, 1.1067, 2.8626");
+                    values ("0.055582, 0.068940, 0.10414, 0.19703, 0.44459, 1.1058, 2.8713", \
+                        "0.055686, 0.069026, 0.10418, 0.19714, 0.44482, 1.1058, 2.8714", \
+                        "0.055903, 0.069110, 0.10422, 0.19718, 0.44483, 1.1058, 2.8716", \
+                        "0.057184, 0.069626, 0.10426, 0.19703, 0.44464, 1.1058, 2.8716", \
+                        "0.074051, 0.084716, 0.11394, 0.19884, 0.44486, 1.1059, 2.8716", \
+                        "0.095389, 0.11079, 0.14735, 0.22804, 0.45028, 1.1059, 2.8717", \
+                        "0.11643, 0.13640, 0.18464, 0.29415, 0.51880, 1.1155, 2.8714");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034450, 0.040918, 0.057909, 0.10032, 0.20083, 0.43698, 1.0096", \
-                        "0.034744, 0.041306, 0.058145, 0.10041, 0.20087, 0.43701, 1.0096", \
-                        "0.035228, 0.041759, 0.058402, 0.10028, 0.20079, 0.43699, 1.0096", \
-                        "0.041614, 0.047726, 0.063246, 0.10179, 0.19990, 0.43652, 1.0094", \
-                        "0.058296, 0.064668, 0.079670, 0.11502, 0.20475, 0.43468, 1.0083", \
-                        "0.090658, 0.099118, 0.11772, 0.15560, 0.23556, 0.44674, 1.0049", \
-                        "0.14836, 0.16023, 0.18747, 0.24109, 0.33374, 0.51571, 1.0305");
+                    values ("0.038804, 0.045129, 0.061723, 0.10339, 0.20277, 0.43741, 1.0077", \
+                        "0.039333, 0.045649, 0.062067, 0.10353, 0.20278, 0.43747, 1.0078", \
+                        "0.040162, 0.046688, 0.062902, 0.10368, 0.20288, 0.43747, 1.0078", \
+                        "0.045705, 0.051933, 0.067849, 0.10617, 0.20266, 0.43735, 1.0077", \
+                        "0.062028, 0.068334, 0.083265, 0.11898, 0.20847, 0.43692, 1.0073", \
+                        "0.094860, 0.10319, 0.12147, 0.15918, 0.23847, 0.44989, 1.0068", \
+                        "0.15401, 0.16597, 0.19226, 0.24549, 0.33725, 0.51780, 1.0334");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096938, 0.10932, 0.14117, 0.22237, 0.43173, 0.98336, 2.4522", \
-                        "0.10122, 0.11356, 0.14530, 0.22638, 0.43583, 0.98761, 2.4565", \
-                        "0.11288, 0.12504, 0.15637, 0.23709, 0.44681, 0.99909, 2.4684", \
-                        "0.14177, 0.15367, 0.18444, 0.26436, 0.47392, 1.0270, 2.4969", \
-                        "0.20212, 0.21426, 0.24532, 0.32501, 0.53402, 1.0874, 2.5582", \
-                        "0.32274, 0.33575, 0.36858, 0.45152, 0.66427, 1.2200, 2.6927", \
-                        "0.57060, 0.58524, 0.62151, 0.71112, 0.93618, 1.5088, 2.9929");
+                    values ("0.10511, 0.11721, 0.14853, 0.22892, 0.43757, 0.98877, 2.4574", \
+                        "0.10935, 0.12140, 0.15262, 0.23296, 0.44173, 0.99307, 2.4618", \
+                        "0.12084, 0.13271, 0.16361, 0.24374, 0.45282, 1.0047, 2.4737", \
+                        "0.14939, 0.16105, 0.19150, 0.27104, 0.48012, 1.0327, 2.5024", \
+                        "0.20969, 0.22154, 0.25226, 0.33164, 0.54032, 1.0932, 2.5638", \
+                        "0.33065, 0.34335, 0.37571, 0.45825, 0.67066, 1.2260, 2.6984", \
+                        "0.57925, 0.59340, 0.62907, 0.71811, 0.94278, 1.5150, 2.9989");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056469, 0.063246, 0.079873, 0.12022, 0.21916, 0.46335, 1.0639", \
-                        "0.061409, 0.068206, 0.084871, 0.12525, 0.22423, 0.46847, 1.0690", \
-                        "0.075567, 0.082391, 0.099154, 0.13971, 0.23883, 0.48310, 1.0838", \
-                        "0.11308, 0.11997, 0.13688, 0.17772, 0.27723, 0.52189, 1.1228", \
-                        "0.19592, 0.20507, 0.22576, 0.26877, 0.36899, 0.61451, 1.2165", \
-                        "0.36055, 0.37351, 0.40327, 0.46430, 0.57828, 0.82568, 1.4297", \
-                        "0.69718, 0.71492, 0.75627, 0.84294, 1.0080, 1.3014, 1.9104");
+                    values ("0.060523, 0.067001, 0.083178, 0.12294, 0.22108, 0.46384, 1.0615", \
+                        "0.065517, 0.072013, 0.088226, 0.12803, 0.22617, 0.46903, 1.0665", \
+                        "0.079797, 0.086330, 0.10263, 0.14259, 0.24090, 0.48377, 1.0815", \
+                        "0.11740, 0.12402, 0.14050, 0.18075, 0.27947, 0.52269, 1.1207", \
+                        "0.20167, 0.21019, 0.22982, 0.27197, 0.37140, 0.61556, 1.2146", \
+                        "0.36832, 0.38053, 0.40897, 0.46830, 0.58086, 0.82706, 1.4282", \
+                        "0.70670, 0.72354, 0.76331, 0.84795, 1.0110, 1.3029, 1.9096");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056335, 0.069475, 0.10474, 0.19992, 0.45503, 1.1372, 2.9593", \
-                        "0.056268, 0.069336, 0.10482, 0.19984, 0.45499, 1.1371, 2.9596", \
-                        "0.056272, 0.069486, 0.10483, 0.19964, 0.45502, 1.1371, 2.9596", \
-                        "0.056483, 0.069539, 0.10483, 0.19993, 0.45504, 1.1372, 2.9594", \
-                        "0.058420, 0.071287, 0.10602, 0.20002, 0.45509, 1.1372, 2.9596", \
-                        "0.061494, 0.074247, 0.10872, 0.20253, 0.45580, 1.1373, 2.9595", \
-                        "0.064878, 0.077610, 0.11200, 0.20608, 0.46065, 1.1395, 2.9598");
+                    values ("0.065795, 0.078869, 0.11443, 0.20928, 0.46467, 1.1467, 2.9690", \
+                        "0.065758, 0.078947, 0.11427, 0.20954, 0.46469, 1.1468, 2.9690", \
+                        "0.065806, 0.079008, 0.11434, 0.20961, 0.46473, 1.1468, 2.9692", \
+                        "0.066000, 0.079011, 0.11441, 0.20962, 0.46471, 1.1467, 2.9692", \
+                        "0.067725, 0.080683, 0.11543, 0.20952, 0.46479, 1.1469, 2.9692", \
+                        "0.070554, 0.083403, 0.11800, 0.21226, 0.46569, 1.1470, 2.9692", \
+                        "0.073772, 0.086619, 0.12129, 0.21544, 0.46997, 1.1492, 2.9695");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034783, 0.041307, 0.058218, 0.10037, 0.20078, 0.43696, 1.0096", \
-                        "0.034737, 0.041282, 0.058207, 0.10037, 0.20078, 0.43700, 1.0095", \
-                        "0.034772, 0.041338, 0.058263, 0.10044, 0.20082, 0.43702, 1.0096", \
-                        "0.038036, 0.043785, 0.059702, 0.10115, 0.20115, 0.43714, 1.0096", \
-                        "0.057668, 0.062963, 0.075718, 0.10920, 0.20314, 0.43793, 1.0101", \
-                        "0.092097, 0.099869, 0.11709, 0.15366, 0.22893, 0.44245, 1.0117", \
-                        "0.14127, 0.15205, 0.17587, 0.22554, 0.32133, 0.50817, 1.0212");
+                    values ("0.039191, 0.045550, 0.062066, 0.10342, 0.20266, 0.43736, 1.0077", \
+                        "0.039133, 0.045530, 0.062051, 0.10342, 0.20266, 0.43737, 1.0077", \
+                        "0.039167, 0.045553, 0.062107, 0.10350, 0.20272, 0.43740, 1.0077", \
+                        "0.041835, 0.047630, 0.063448, 0.10423, 0.20308, 0.43757, 1.0078", \
+                        "0.061095, 0.066106, 0.078474, 0.11207, 0.20516, 0.43843, 1.0083", \
+                        "0.096459, 0.10383, 0.12036, 0.15583, 0.23084, 0.44323, 1.0102", \
+                        "0.14694, 0.15674, 0.17948, 0.22794, 0.32283, 0.50912, 1.0203");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026148, 0.029608, 0.038567, 0.061364, 0.11984, 0.27357, 0.68266", \
-                        "0.026545, 0.029985, 0.038902, 0.061659, 0.12018, 0.27396, 0.68308", \
-                        "0.028242, 0.031622, 0.040394, 0.063028, 0.12165, 0.27562, 0.68487", \
-                        "0.033578, 0.036873, 0.045467, 0.067847, 0.12645, 0.28072, 0.69023", \
-                        "0.046045, 0.049355, 0.057938, 0.080231, 0.13867, 0.29308, 0.70294", \
-                        "0.072668, 0.076098, 0.084936, 0.10765, 0.16667, 0.32164, 0.73209", \
-                        "0.12943, 0.13313, 0.14253, 0.16633, 0.22721, 0.38509, 0.79815");
+                    values ("0.028816, 0.032205, 0.041000, 0.063522, 0.12176, 0.27535, 0.68438", \
+                        "0.029197, 0.032562, 0.041320, 0.063830, 0.12211, 0.27575, 0.68481", \
+                        "0.030830, 0.034139, 0.042785, 0.065230, 0.12363, 0.27745, 0.68662", \
+                        "0.036063, 0.039306, 0.047815, 0.070079, 0.12852, 0.28262, 0.69201", \
+                        "0.048507, 0.051766, 0.060275, 0.082474, 0.14080, 0.29507, 0.70478", \
+                        "0.075176, 0.078550, 0.087305, 0.10993, 0.16885, 0.32371, 0.73402", \
+                        "0.13205, 0.13568, 0.14497, 0.16866, 0.22945, 0.38723, 0.80017");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015338, 0.013799, 0.0096324, -0.0016172, -0.031802, -0.11251, -0.32806", \
-                        "0.015432, 0.013905, 0.0097513, -0.0014819, -0.031654, -0.11235, -0.32790", \
-                        "0.015968, 0.014435, 0.010287, -0.00090541, -0.031053, -0.11173, -0.32728", \
-                        "0.017870, 0.016291, 0.012093, 0.00086349, -0.029273, -0.10994, -0.32548", \
-                        "0.023269, 0.021612, 0.017235, 0.0057490, -0.024563, -0.10534, -0.32096", \
-                        "0.035788, 0.034168, 0.029818, 0.018193, -0.012661, -0.094045, -0.31003", \
-                        "0.063625, 0.062104, 0.057943, 0.046564, 0.015774, -0.066502, -0.28383");
+                    values ("0.016264, 0.014705, 0.010516, -0.00076129, -0.030955, -0.11167, -0.32723", \
+                        "0.016386, 0.014829, 0.010636, -0.00062194, -0.030810, -0.11151, -0.32707", \
+                        "0.016914, 0.015361, 0.011187, -0.000037722, -0.030201, -0.11089, -0.32644", \
+                        "0.018787, 0.017207, 0.012997, 0.0017419, -0.028418, -0.10910, -0.32465", \
+                        "0.024115, 0.022469, 0.018104, 0.0066277, -0.023699, -0.10450, -0.32011", \
+                        "0.036613, 0.034992, 0.030649, 0.019037, -0.011803, -0.093191, -0.30918", \
+                        "0.064443, 0.062906, 0.058746, 0.047371, 0.016595, -0.065659, -0.28299");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070585, 0.081230, 0.10879, 0.17943, 0.36280, 0.84766, 2.1397", \
-                        "0.074869, 0.085385, 0.11276, 0.18333, 0.36693, 0.85201, 2.1441", \
-                        "0.085270, 0.095550, 0.12249, 0.19285, 0.37682, 0.86243, 2.1549", \
-                        "0.10591, 0.11598, 0.14246, 0.21224, 0.39622, 0.88239, 2.1754", \
-                        "0.14151, 0.15189, 0.17894, 0.24937, 0.43365, 0.92052, 2.2143", \
-                        "0.20452, 0.21580, 0.24456, 0.31809, 0.50752, 0.99881, 2.2955", \
-                        "0.32169, 0.33458, 0.36672, 0.44669, 0.64749, 1.1574, 2.4693");
+                    values ("0.077086, 0.087557, 0.11479, 0.18513, 0.36839, 0.85320, 2.1453", \
+                        "0.081338, 0.091699, 0.11878, 0.18905, 0.37248, 0.85751, 2.1497", \
+                        "0.091662, 0.10181, 0.12855, 0.19867, 0.38246, 0.86795, 2.1605", \
+                        "0.11217, 0.12215, 0.14848, 0.21813, 0.40185, 0.88790, 2.1810", \
+                        "0.14781, 0.15808, 0.18499, 0.25524, 0.43937, 0.92610, 2.2199", \
+                        "0.21115, 0.22223, 0.25070, 0.32401, 0.51326, 1.0044, 2.3009", \
+                        "0.32903, 0.34157, 0.37328, 0.45283, 0.65334, 1.1630, 2.4748");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056469, 0.063246, 0.079873, 0.12022, 0.21916, 0.46335, 1.0639", \
-                        "0.061409, 0.068206, 0.084871, 0.12525, 0.22423, 0.46847, 1.0690", \
-                        "0.075567, 0.082391, 0.099154, 0.13971, 0.23883, 0.48310, 1.0838", \
-                        "0.11308, 0.11997, 0.13688, 0.17772, 0.27723, 0.52189, 1.1228", \
-                        "0.19592, 0.20507, 0.22576, 0.26877, 0.36899, 0.61451, 1.2165", \
-                        "0.36055, 0.37351, 0.40327, 0.46430, 0.57828, 0.82568, 1.4297", \
-                        "0.69718, 0.71492, 0.75627, 0.84294, 1.0080, 1.3014, 1.9104");
+                    values ("0.060523, 0.067001, 0.083178, 0.12294, 0.22108, 0.46384, 1.0615", \
+                        "0.065517, 0.072013, 0.088226, 0.12803, 0.22617, 0.46903, 1.0665", \
+                        "0.079797, 0.086330, 0.10263, 0.14259, 0.24090, 0.48377, 1.0815", \
+                        "0.11740, 0.12402, 0.14050, 0.18075, 0.27947, 0.52269, 1.1207", \
+                        "0.20167, 0.21019, 0.22982, 0.27197, 0.37140, 0.61556, 1.2146", \
+                        "0.36832, 0.38053, 0.40897, 0.46830, 0.58086, 0.82706, 1.4282", \
+                        "0.70670, 0.72354, 0.76331, 0.84795, 1.0110, 1.3029, 1.9096");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047875, 0.060812, 0.095446, 0.18804, 0.43563, 1.0966, 2.8624", \
-                        "0.047885, 0.060817, 0.095445, 0.18820, 0.43561, 1.0967, 2.8621", \
-                        "0.047805, 0.060756, 0.095435, 0.18819, 0.43557, 1.0967, 2.8621", \
-                        "0.048607, 0.061299, 0.095436, 0.18816, 0.43565, 1.0966, 2.8621", \
-                        "0.051020, 0.063407, 0.097231, 0.18898, 0.43562, 1.0967, 2.8624", \
-                        "0.055127, 0.067013, 0.10008, 0.19199, 0.43842, 1.0969, 2.8623", \
-                        "0.059683, 0.071790, 0.10497, 0.19627, 0.44325, 1.1032, 2.8622");
+                    values ("0.056849, 0.069961, 0.10460, 0.19734, 0.44470, 1.1059, 2.8716", \
+                        "0.056964, 0.069902, 0.10451, 0.19736, 0.44473, 1.1058, 2.8714", \
+                        "0.056940, 0.069956, 0.10455, 0.19725, 0.44475, 1.1058, 2.8714", \
+                        "0.057397, 0.070257, 0.10449, 0.19726, 0.44480, 1.1058, 2.8714", \
+                        "0.059715, 0.072304, 0.10630, 0.19805, 0.44484, 1.1059, 2.8714", \
+                        "0.063178, 0.075614, 0.10892, 0.20112, 0.44731, 1.1059, 2.8716", \
+                        "0.068149, 0.080465, 0.11369, 0.20527, 0.45295, 1.1120, 2.8715");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034783, 0.041307, 0.058218, 0.10037, 0.20078, 0.43696, 1.0096", \
-                        "0.034737, 0.041282, 0.058207, 0.10037, 0.20078, 0.43700, 1.0095", \
-                        "0.034772, 0.041338, 0.058263, 0.10044, 0.20082, 0.43702, 1.0096", \
-                        "0.038036, 0.043785, 0.059702, 0.10115, 0.20115, 0.43713, 1.0096", \
-                        "0.057668, 0.062963, 0.075565, 0.10916, 0.20314, 0.43793, 1.0101", \
-                        "0.092097, 0.099439, 0.11668, 0.15329, 0.22876, 0.44245, 1.0117", \
-                        "0.14092, 0.15140, 0.17526, 0.22452, 0.32089, 0.50757, 1.0212");
+                    values ("0.039191, 0.045550, 0.062066, 0.10342, 0.20266, 0.43736, 1.0077", \
+                        "0.039133, 0.045530, 0.062051, 0.10342, 0.20263, 0.43737, 1.0077", \
+                        "0.039167, 0.045553, 0.062107, 0.10350, 0.20272, 0.43740, 1.0077", \
+                        "0.041835, 0.047630, 0.063448, 0.10423, 0.20308, 0.43757, 1.0078", \
+                        "0.061038, 0.065969, 0.078410, 0.11205, 0.20516, 0.43843, 1.0083", \
+                        "0.096459, 0.10329, 0.11991, 0.15565, 0.23055, 0.44321, 1.0102", \
+                        "0.14632, 0.15612, 0.17882, 0.22690, 0.32229, 0.50844, 1.0202");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096938, 0.10932, 0.14117, 0.22237, 0.43173, 0.98336, 2.4522", \
-                        "0.10122, 0.11356, 0.14530, 0.22638, 0.43583, 0.98761, 2.4565", \
-                        "0.11288, 0.12504, 0.15637, 0.23709, 0.44681, 0.99909, 2.4684", \
-                        "0.14177, 0.15367, 0.18444, 0.26436, 0.47392, 1.0270, 2.4969", \
-                        "0.20212, 0.21426, 0.24532, 0.32501, 0.53402, 1.0874, 2.5582", \
-                        "0.32274, 0.33575, 0.36858, 0.45152, 0.66427, 1.2200, 2.6927", \
-                        "0.57060, 0.58524, 0.62151, 0.71112, 0.93618, 1.5088, 2.9929");
+                    values ("0.10511, 0.11721, 0.14853, 0.22892, 0.43757, 0.98877, 2.4574", \
+                        "0.10935, 0.12140, 0.15262, 0.23296, 0.44173, 0.99307, 2.4618", \
+                        "0.12084, 0.13271, 0.16361, 0.24374, 0.45282, 1.0047, 2.4737", \
+                        "0.14939, 0.16105, 0.19150, 0.27104, 0.48012, 1.0327, 2.5024", \
+                        "0.20969, 0.22154, 0.25226, 0.33164, 0.54032, 1.0932, 2.5638", \
+                        "0.33065, 0.34335, 0.37571, 0.45825, 0.67066, 1.2260, 2.6984", \
+                        "0.57925, 0.59340, 0.62907, 0.71811, 0.94278, 1.5150, 2.9989");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053252, 0.059897, 0.076364, 0.11665, 0.21565, 0.46000, 1.0606", \
-                        "0.058505, 0.065177, 0.081686, 0.12202, 0.22104, 0.46535, 1.0659", \
-                        "0.073344, 0.080072, 0.096686, 0.13718, 0.23635, 0.48071, 1.0814", \
-                        "0.11157, 0.11836, 0.13511, 0.17585, 0.27537, 0.52017, 1.1210", \
-                        "0.19437, 0.20353, 0.22427, 0.26721, 0.36735, 0.61291, 1.2149", \
-                        "0.35877, 0.37184, 0.40159, 0.46260, 0.57665, 0.82400, 1.4280", \
-                        "0.69492, 0.71268, 0.75402, 0.84073, 1.0058, 1.2994, 1.9082");
+                    values ("0.057142, 0.063494, 0.079522, 0.11927, 0.21754, 0.46045, 1.0583", \
+                        "0.062434, 0.068807, 0.084876, 0.12466, 0.22291, 0.46589, 1.0637", \
+                        "0.077374, 0.083807, 0.099966, 0.13988, 0.23828, 0.48127, 1.0791", \
+                        "0.11570, 0.12220, 0.13850, 0.17867, 0.27740, 0.52072, 1.1188", \
+                        "0.19997, 0.20851, 0.22814, 0.27018, 0.36955, 0.61374, 1.2128", \
+                        "0.36643, 0.37867, 0.40705, 0.46639, 0.57899, 0.82514, 1.4262", \
+                        "0.70447, 0.72128, 0.76090, 0.84553, 1.0085, 1.3007, 1.9073");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056335, 0.069475, 0.10474, 0.19992, 0.45503, 1.1372, 2.9593", \
-                        "0.056268, 0.069336, 0.10482, 0.19984, 0.45499, 1.1371, 2.9596", \
-                        "0.056272, 0.069486, 0.10483, 0.19964, 0.45502, 1.1371, 2.9596", \
-                        "0.056483, 0.069539, 0.10483, 0.19993, 0.45504, 1.1372, 2.9594", \
-                        "0.058420, 0.071287, 0.10602, 0.20002, 0.45509, 1.1372, 2.9596", \
-                        "0.061494, 0.074247, 0.10872, 0.20253, 0.45580, 1.1373, 2.9595", \
-                        "0.064878, 0.077610, 0.11200, 0.20608, 0.46065, 1.1395, 2.9598");
+                    values ("0.065795, 0.078869, 0.11443, 0.20928, 0.46467, 1.1467, 2.9690", \
+                        "0.065758, 0.078947, 0.11427, 0.20954, 0.46469, 1.1468, 2.9690", \
+                        "0.065806, 0.079008, 0.11434, 0.20961, 0.46473, 1.1468, 2.9692", \
+                        "0.066000, 0.079011, 0.11441, 0.20962, 0.46471, 1.1467, 2.9692", \
+                        "0.067725, 0.080683, 0.11543, 0.20952, 0.46479, 1.1469, 2.9692", \
+                        "0.070554, 0.083403, 0.11800, 0.21226, 0.46569, 1.1470, 2.9692", \
+                        "0.073772, 0.086619, 0.12129, 0.21544, 0.46997, 1.1492, 2.9695");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033387, 0.040115, 0.057434, 0.10008, 0.20072, 0.43696, 1.0095", \
-                        "0.033429, 0.040143, 0.057449, 0.10009, 0.20073, 0.43696, 1.0095", \
-                        "0.033725, 0.040384, 0.057597, 0.10016, 0.20076, 0.43698, 1.0096", \
-                        "0.037705, 0.043391, 0.059210, 0.10085, 0.20106, 0.43714, 1.0096", \
-                        "0.057663, 0.062930, 0.075718, 0.10920, 0.20302, 0.43788, 1.0101", \
-                        "0.091950, 0.099869, 0.11709, 0.15366, 0.22893, 0.44242, 1.0116", \
-                        "0.14127, 0.15205, 0.17587, 0.22554, 0.32133, 0.50817, 1.0212");
+                    values ("0.037685, 0.044279, 0.061223, 0.10314, 0.20266, 0.43735, 1.0076", \
+                        "0.037712, 0.044302, 0.061241, 0.10316, 0.20266, 0.43736, 1.0077", \
+                        "0.038012, 0.044515, 0.061393, 0.10323, 0.20269, 0.43740, 1.0077", \
+                        "0.041416, 0.047164, 0.062897, 0.10395, 0.20305, 0.43753, 1.0078", \
+                        "0.061095, 0.066106, 0.078474, 0.11207, 0.20509, 0.43841, 1.0083", \
+                        "0.096408, 0.10383, 0.12036, 0.15583, 0.23084, 0.44323, 1.0101", \
+                        "0.14694, 0.15674, 0.17948, 0.22794, 0.32283, 0.50912, 1.0203");
                 }
             }
         }

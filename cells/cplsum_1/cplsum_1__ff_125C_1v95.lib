@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0085889;
-            rise_capacitance : 0.0050601;
-            fall_capacitance : 0.012118;
+            capacitance : 0.0091224;
+            rise_capacitance : 0.0055287;
+            fall_capacitance : 0.012716;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010571;
-            rise_capacitance : 0.0010574;
-            fall_capacitance : 0.0010568;
+            capacitance : 0.0010792;
+            rise_capacitance : 0.0010793;
+            fall_capacitance : 0.0010791;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057524;
-            rise_capacitance : 0.00057502;
-            fall_capacitance : 0.00057547;
+            capacitance : 0.00057011;
+            rise_capacitance : 0.00057007;
+            fall_capacitance : 0.00057016;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.088295;
+            max_capacitance : 0.087712;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12638, 0.13938, 0.17300, 0.25921, 0.48039, 1.0592, 2.5969", \
-                        "0.12967, 0.14266, 0.17625, 0.26241, 0.48363, 1.0625, 2.6002", \
-                        "0.13764, 0.15057, 0.18396, 0.26979, 0.49106, 1.0702, 2.6082", \
-                        "0.15857, 0.17120, 0.20389, 0.28860, 0.50947, 1.0893, 2.6279", \
-                        "0.20725, 0.22016, 0.25305, 0.33676, 0.55623, 1.1361, 2.6756", \
-                        "0.35681, 0.37249, 0.41044, 0.49570, 0.68123, 1.2450, 2.7855", \
-                        "0.69227, 0.71293, 0.76267, 0.87504, 1.1113, 1.6062, 3.0350");
+                    values ("0.13564, 0.14844, 0.18173, 0.26734, 0.48746, 1.0652, 2.6024", \
+                        "0.13894, 0.15171, 0.18495, 0.27055, 0.49077, 1.0686, 2.6057", \
+                        "0.14677, 0.15947, 0.19247, 0.27778, 0.49821, 1.0764, 2.6138", \
+                        "0.16679, 0.17918, 0.21152, 0.29584, 0.51626, 1.0954, 2.6334", \
+                        "0.21529, 0.22777, 0.26012, 0.34343, 0.56261, 1.1422, 2.6811", \
+                        "0.36716, 0.38225, 0.41913, 0.50281, 0.68723, 1.2510, 2.7912", \
+                        "0.70636, 0.72618, 0.77447, 0.88486, 1.1189, 1.6125, 3.0410");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10199, 0.10927, 0.12696, 0.16900, 0.26933, 0.50864, 1.0761", \
-                        "0.10514, 0.11242, 0.13012, 0.17216, 0.27250, 0.51182, 1.0794", \
-                        "0.11445, 0.12168, 0.13936, 0.18146, 0.28184, 0.52122, 1.0888", \
-                        "0.13841, 0.14556, 0.16314, 0.20526, 0.30573, 0.54513, 1.1127", \
-                        "0.18303, 0.19021, 0.20784, 0.25040, 0.35145, 0.59150, 1.1596", \
-                        "0.26738, 0.27466, 0.29233, 0.33432, 0.43557, 0.67905, 1.2501", \
-                        "0.43719, 0.44532, 0.46432, 0.50680, 0.60676, 0.84829, 1.4263");
+                    values ("0.10746, 0.11432, 0.13131, 0.17232, 0.27135, 0.50902, 1.0739", \
+                        "0.11062, 0.11749, 0.13450, 0.17554, 0.27458, 0.51220, 1.0771", \
+                        "0.11995, 0.12684, 0.14384, 0.18494, 0.28401, 0.52165, 1.0865", \
+                        "0.14384, 0.15067, 0.16768, 0.20885, 0.30807, 0.54575, 1.1106", \
+                        "0.18878, 0.19560, 0.21258, 0.25413, 0.35378, 0.59181, 1.1572", \
+                        "0.27378, 0.28073, 0.29785, 0.33901, 0.43866, 0.67916, 1.2466", \
+                        "0.44481, 0.45252, 0.47067, 0.51234, 0.61097, 0.84988, 1.4222");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062377, 0.075793, 0.11162, 0.20806, 0.46780, 1.1624, 3.0181", \
-                        "0.062345, 0.075787, 0.11166, 0.20806, 0.46781, 1.1624, 3.0179", \
-                        "0.062395, 0.075793, 0.11166, 0.20815, 0.46778, 1.1625, 3.0179", \
-                        "0.062469, 0.075782, 0.11175, 0.20828, 0.46797, 1.1624, 3.0181", \
-                        "0.065301, 0.078613, 0.11371, 0.20893, 0.46801, 1.1624, 3.0181", \
-                        "0.081299, 0.096535, 0.13383, 0.21810, 0.46973, 1.1626, 3.0181", \
-                        "0.10098, 0.11950, 0.16612, 0.27426, 0.50507, 1.1668, 3.0182");
+                    values ("0.071971, 0.085481, 0.12144, 0.21790, 0.47758, 1.1723, 3.0278", \
+                        "0.072034, 0.085476, 0.12128, 0.21801, 0.47774, 1.1723, 3.0278", \
+                        "0.072029, 0.085478, 0.12135, 0.21797, 0.47763, 1.1722, 3.0280", \
+                        "0.072138, 0.085472, 0.12139, 0.21824, 0.47781, 1.1722, 3.0279", \
+                        "0.074413, 0.087559, 0.12299, 0.21848, 0.47780, 1.1723, 3.0280", \
+                        "0.092608, 0.10746, 0.14373, 0.22666, 0.47929, 1.1724, 3.0280", \
+                        "0.11451, 0.13251, 0.17795, 0.28465, 0.51351, 1.1762, 3.0283");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038392, 0.044831, 0.061535, 0.10302, 0.20109, 0.43253, 1.0017", \
-                        "0.038417, 0.044813, 0.061527, 0.10302, 0.20113, 0.43260, 1.0017", \
-                        "0.038447, 0.044854, 0.061554, 0.10304, 0.20116, 0.43263, 1.0017", \
-                        "0.045214, 0.051380, 0.066802, 0.10475, 0.20106, 0.43254, 1.0016", \
-                        "0.063219, 0.069643, 0.084850, 0.11975, 0.20644, 0.43303, 1.0019", \
-                        "0.097641, 0.10617, 0.12503, 0.16313, 0.24166, 0.44629, 1.0039", \
-                        "0.15849, 0.17068, 0.19829, 0.25237, 0.34626, 0.52687, 1.0313");
+                    values ("0.042668, 0.048947, 0.065280, 0.10598, 0.20303, 0.43344, 1.0010", \
+                        "0.042663, 0.048944, 0.065249, 0.10608, 0.20311, 0.43345, 1.0010", \
+                        "0.043174, 0.049671, 0.065797, 0.10633, 0.20325, 0.43355, 1.0010", \
+                        "0.049416, 0.055638, 0.071407, 0.10897, 0.20328, 0.43360, 1.0010", \
+                        "0.066924, 0.073219, 0.088308, 0.12358, 0.21002, 0.43402, 1.0013", \
+                        "0.10192, 0.10986, 0.12845, 0.16644, 0.24460, 0.44939, 1.0030", \
+                        "0.16438, 0.17599, 0.20261, 0.25615, 0.34966, 0.52914, 1.0340");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032427, 0.035798, 0.044585, 0.067896, 0.13231, 0.30050, 0.74721", \
-                        "0.032874, 0.036197, 0.044928, 0.067798, 0.13219, 0.30041, 0.74686", \
-                        "0.035020, 0.038270, 0.046813, 0.069192, 0.13271, 0.30101, 0.74763", \
-                        "0.041977, 0.045148, 0.053501, 0.075570, 0.13604, 0.30463, 0.75143", \
-                        "0.059274, 0.062707, 0.071449, 0.093700, 0.15185, 0.31580, 0.76294", \
-                        "0.099058, 0.10295, 0.11282, 0.13714, 0.19675, 0.35101, 0.79166", \
-                        "0.18882, 0.19352, 0.20517, 0.23313, 0.29915, 0.45774, 0.86793");
+                    values ("0.034753, 0.038116, 0.046912, 0.070245, 0.13429, 0.30213, 0.74842", \
+                        "0.035182, 0.038469, 0.047163, 0.070130, 0.13415, 0.30204, 0.74833", \
+                        "0.037382, 0.040595, 0.049108, 0.071461, 0.13462, 0.30263, 0.74899", \
+                        "0.044480, 0.047607, 0.055900, 0.077908, 0.13779, 0.30613, 0.75273", \
+                        "0.062056, 0.065420, 0.074057, 0.096163, 0.15423, 0.31729, 0.76423", \
+                        "0.10231, 0.10612, 0.11583, 0.13992, 0.19929, 0.35342, 0.79303", \
+                        "0.19273, 0.19728, 0.20872, 0.23637, 0.30204, 0.46031, 0.87033");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027433, 0.025915, 0.021822, 0.010687, -0.019348, -0.099895, -0.31523", \
-                        "0.027154, 0.025632, 0.021554, 0.010418, -0.019638, -0.10015, -0.31548", \
-                        "0.027027, 0.025511, 0.021424, 0.010300, -0.019735, -0.10025, -0.31555", \
-                        "0.027646, 0.026097, 0.021997, 0.010874, -0.019143, -0.099659, -0.31495", \
-                        "0.030422, 0.028829, 0.024630, 0.013452, -0.016564, -0.097058, -0.31234", \
-                        "0.038171, 0.036504, 0.032177, 0.020853, -0.0092278, -0.089692, -0.30496", \
-                        "0.085494, 0.081275, 0.071401, 0.050396, 0.0097533, -0.070867, -0.28614");
+                    values ("0.029555, 0.028009, 0.023834, 0.012569, -0.017610, -0.098231, -0.31357", \
+                        "0.029281, 0.027740, 0.023573, 0.012313, -0.017860, -0.098475, -0.31385", \
+                        "0.029162, 0.027621, 0.023472, 0.012211, -0.017939, -0.098544, -0.31390", \
+                        "0.029740, 0.028183, 0.024040, 0.012832, -0.017306, -0.097925, -0.31330", \
+                        "0.032439, 0.030848, 0.026642, 0.015419, -0.014694, -0.095310, -0.31066", \
+                        "0.040104, 0.038463, 0.034155, 0.022817, -0.0073225, -0.087905, -0.30328", \
+                        "0.084088, 0.080057, 0.070522, 0.049888, 0.011670, -0.069018, -0.28443");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12638, 0.13938, 0.17300, 0.25921, 0.48039, 1.0592, 2.5969", \
-                        "0.12967, 0.14266, 0.17625, 0.26241, 0.48363, 1.0625, 2.6002", \
-                        "0.13764, 0.15057, 0.18396, 0.26979, 0.49106, 1.0702, 2.6082", \
-                        "0.15857, 0.17120, 0.20389, 0.28860, 0.50947, 1.0893, 2.6279", \
-                        "0.20725, 0.22016, 0.25305, 0.33676, 0.55623, 1.1361, 2.6756", \
-                        "0.30633, 0.32014, 0.35484, 0.44183, 0.66401, 1.2450, 2.7855", \
-                        "0.50662, 0.52205, 0.56032, 0.65416, 0.88894, 1.4857, 3.0350");
+                    values ("0.13564, 0.14844, 0.18173, 0.26734, 0.48746, 1.0652, 2.6024", \
+                        "0.13894, 0.15171, 0.18495, 0.27055, 0.49077, 1.0686, 2.6057", \
+                        "0.14677, 0.15947, 0.19247, 0.27778, 0.49821, 1.0764, 2.6138", \
+                        "0.16679, 0.17918, 0.21152, 0.29584, 0.51626, 1.0954, 2.6334", \
+                        "0.21529, 0.22777, 0.26012, 0.34343, 0.56261, 1.1422, 2.6811", \
+                        "0.31579, 0.32913, 0.36311, 0.44919, 0.67046, 1.2510, 2.7912", \
+                        "0.51771, 0.53262, 0.57006, 0.66300, 0.89667, 1.4921, 3.0410");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10199, 0.10927, 0.12696, 0.16900, 0.26933, 0.50864, 1.0761", \
-                        "0.10514, 0.11242, 0.13012, 0.17216, 0.27250, 0.51182, 1.0794", \
-                        "0.11445, 0.12168, 0.13936, 0.18146, 0.28184, 0.52122, 1.0888", \
-                        "0.13841, 0.14556, 0.16314, 0.20526, 0.30573, 0.54513, 1.1127", \
-                        "0.18303, 0.19021, 0.20784, 0.25040, 0.35145, 0.59150, 1.1596", \
-                        "0.26738, 0.27466, 0.29233, 0.33432, 0.43557, 0.67905, 1.2501", \
-                        "0.43719, 0.44532, 0.46432, 0.50680, 0.60676, 0.84829, 1.4263");
+                    values ("0.10746, 0.11432, 0.13131, 0.17232, 0.27135, 0.50902, 1.0739", \
+                        "0.11062, 0.11749, 0.13450, 0.17554, 0.27458, 0.51220, 1.0771", \
+                        "0.11995, 0.12684, 0.14384, 0.18494, 0.28401, 0.52165, 1.0865", \
+                        "0.14384, 0.15067, 0.16768, 0.20885, 0.30807, 0.54575, 1.1106", \
+                        "0.18878, 0.19560, 0.21258, 0.25413, 0.35378, 0.59181, 1.1572", \
+                        "0.27378, 0.28073, 0.29785, 0.33901, 0.43866, 0.67916, 1.2466", \
+                        "0.44481, 0.45252, 0.47067, 0.51234, 0.61097, 0.84988, 1.4222");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062377, 0.075793, 0.11162, 0.20806, 0.46780, 1.1624, 3.0181", \
-                        "0.062345, 0.075787, 0.11166, 0.20806, 0.46781, 1.1624, 3.0179", \
-                        "0.062395, 0.075793, 0.11166, 0.20815, 0.46778, 1.1625, 3.0179", \
-                        "0.062469, 0.075782, 0.11175, 0.20828, 0.46797, 1.1624, 3.0181", \
-                        "0.065301, 0.078613, 0.11371, 0.20893, 0.46801, 1.1624, 3.0181", \
-                        "0.069696, 0.083138, 0.11851, 0.21349, 0.46973, 1.1626, 3.0181", \
-                        "0.074852, 0.088463, 0.12460, 0.22080, 0.47862, 1.1668, 3.0182");
+                    values ("0.071971, 0.085481, 0.12144, 0.21790, 0.47758, 1.1723, 3.0278", \
+                        "0.072034, 0.085476, 0.12128, 0.21801, 0.47774, 1.1723, 3.0278", \
+                        "0.072029, 0.085478, 0.12135, 0.21797, 0.47763, 1.1722, 3.0280", \
+                        "0.072138, 0.085472, 0.12139, 0.21824, 0.47781, 1.1722, 3.0279", \
+                        "0.074413, 0.087559, 0.12299, 0.21848, 0.47780, 1.1723, 3.0280", \
+                        "0.079307, 0.092305, 0.12760, 0.22253, 0.47929, 1.1724, 3.0280", \
+                        "0.084787, 0.098642, 0.13426, 0.22987, 0.48763, 1.1762, 3.0283");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038392, 0.044831, 0.061535, 0.10302, 0.20102, 0.43250, 1.0017", \
-                        "0.038417, 0.044813, 0.061527, 0.10302, 0.20102, 0.43253, 1.0014", \
-                        "0.038447, 0.044854, 0.061554, 0.10302, 0.20101, 0.43255, 1.0017", \
-                        "0.038924, 0.045273, 0.061830, 0.10314, 0.20106, 0.43254, 1.0016", \
-                        "0.042689, 0.048558, 0.064325, 0.10488, 0.20202, 0.43303, 1.0019", \
-                        "0.048959, 0.054125, 0.068286, 0.10659, 0.20379, 0.43687, 1.0039", \
-                        "0.061755, 0.066806, 0.079332, 0.11318, 0.20497, 0.43654, 1.0117");
+                    values ("0.042668, 0.048947, 0.065280, 0.10598, 0.20292, 0.43325, 1.0007", \
+                        "0.042663, 0.048944, 0.065249, 0.10598, 0.20293, 0.43335, 1.0010", \
+                        "0.042737, 0.048969, 0.065295, 0.10598, 0.20292, 0.43332, 1.0010", \
+                        "0.043250, 0.049404, 0.065533, 0.10608, 0.20297, 0.43333, 1.0008", \
+                        "0.046617, 0.052312, 0.067703, 0.10744, 0.20374, 0.43369, 1.0011", \
+                        "0.052822, 0.057959, 0.071848, 0.10931, 0.20487, 0.43643, 1.0030", \
+                        "0.065848, 0.070665, 0.082861, 0.11615, 0.20661, 0.43618, 1.0084");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070790, 0.081264, 0.10869, 0.17947, 0.36356, 0.85014, 2.1466", \
-                        "0.076213, 0.086624, 0.11384, 0.18448, 0.36861, 0.85536, 2.1519", \
-                        "0.089735, 0.099932, 0.12673, 0.19701, 0.38125, 0.86835, 2.1651", \
-                        "0.12369, 0.13355, 0.15963, 0.22897, 0.41290, 0.90032, 2.1975", \
-                        "0.20014, 0.21213, 0.24069, 0.30921, 0.49163, 0.97846, 2.2759", \
-                        "0.35681, 0.37249, 0.41044, 0.49570, 0.68123, 1.1655, 2.4613", \
-                        "0.69227, 0.71293, 0.76267, 0.87504, 1.1113, 1.6062, 2.8968");
+                    values ("0.075581, 0.085983, 0.11339, 0.18460, 0.36939, 0.85646, 2.1532", \
+                        "0.081035, 0.091315, 0.11849, 0.18943, 0.37423, 0.86152, 2.1583", \
+                        "0.094841, 0.10488, 0.13157, 0.20189, 0.38663, 0.87426, 2.1715", \
+                        "0.12921, 0.13896, 0.16490, 0.23410, 0.41810, 0.90595, 2.2036", \
+                        "0.20761, 0.21911, 0.24665, 0.31487, 0.49710, 0.98394, 2.2818", \
+                        "0.36716, 0.38225, 0.41913, 0.50281, 0.68723, 1.1712, 2.4670", \
+                        "0.70636, 0.72618, 0.77447, 0.88486, 1.1189, 1.6125, 2.9026");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049163, 0.056258, 0.073660, 0.11553, 0.21591, 0.45548, 1.0232", \
-                        "0.045554, 0.052728, 0.070264, 0.11228, 0.21276, 0.45240, 1.0201", \
-                        "0.042523, 0.049607, 0.067081, 0.10912, 0.20969, 0.44928, 1.0171", \
-                        "0.038010, 0.046115, 0.064944, 0.10736, 0.20737, 0.44676, 1.0144", \
-                        "0.022783, 0.032836, 0.056121, 0.10473, 0.20840, 0.44689, 1.0141", \
-                        "-0.026709, -0.013306, 0.018216, 0.083150, 0.20694, 0.45723, 1.0245", \
-                        "-0.16457, -0.14592, -0.10231, -0.010751, 0.16203, 0.46886, 1.0638");
+                    values ("0.054425, 0.061296, 0.078375, 0.11981, 0.21944, 0.45757, 1.0229", \
+                        "0.050956, 0.057926, 0.075125, 0.11669, 0.21643, 0.45467, 1.0200", \
+                        "0.047839, 0.054775, 0.072032, 0.11370, 0.21362, 0.45198, 1.0175", \
+                        "0.042836, 0.050726, 0.069380, 0.11188, 0.21168, 0.45011, 1.0158", \
+                        "0.028205, 0.037800, 0.060444, 0.10848, 0.21231, 0.45088, 1.0167", \
+                        "-0.019524, -0.0067823, 0.023481, 0.087251, 0.21020, 0.46053, 1.0285", \
+                        "-0.15435, -0.13653, -0.095123, -0.0054710, 0.16591, 0.47154, 1.0666");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049805, 0.062641, 0.097392, 0.19006, 0.43783, 1.0993, 2.8659", \
-                        "0.049884, 0.062789, 0.097427, 0.19005, 0.43782, 1.0992, 2.8660", \
-                        "0.049956, 0.062858, 0.097474, 0.18993, 0.43784, 1.0993, 2.8660", \
-                        "0.051133, 0.063355, 0.097579, 0.18995, 0.43762, 1.0992, 2.8658", \
-                        "0.064710, 0.076061, 0.10591, 0.19166, 0.43764, 1.0993, 2.8660", \
-                        "0.081299, 0.096535, 0.13383, 0.21810, 0.44328, 1.0992, 2.8657", \
-                        "0.10098, 0.11950, 0.16612, 0.27426, 0.50507, 1.1094, 2.8662");
+                    values ("0.058198, 0.071355, 0.10630, 0.19932, 0.44684, 1.1082, 2.8751", \
+                        "0.058316, 0.071363, 0.10634, 0.19933, 0.44682, 1.1083, 2.8749", \
+                        "0.058475, 0.071483, 0.10641, 0.19930, 0.44687, 1.1082, 2.8751", \
+                        "0.059397, 0.071971, 0.10639, 0.19908, 0.44684, 1.1084, 2.8751", \
+                        "0.073487, 0.084412, 0.11455, 0.20057, 0.44702, 1.1083, 2.8751", \
+                        "0.092608, 0.10746, 0.14373, 0.22666, 0.45230, 1.1085, 2.8750", \
+                        "0.11451, 0.13251, 0.17795, 0.28465, 0.51351, 1.1182, 2.8752");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037372, 0.043938, 0.060997, 0.10289, 0.20109, 0.43253, 1.0017", \
-                        "0.037738, 0.044343, 0.061259, 0.10300, 0.20113, 0.43260, 1.0017", \
-                        "0.038158, 0.044789, 0.061477, 0.10304, 0.20116, 0.43263, 1.0016", \
-                        "0.045214, 0.051380, 0.066802, 0.10475, 0.20062, 0.43237, 1.0016", \
-                        "0.063219, 0.069643, 0.084850, 0.11975, 0.20644, 0.43155, 1.0012", \
-                        "0.097641, 0.10617, 0.12503, 0.16313, 0.24166, 0.44629, 1.0003", \
-                        "0.15849, 0.17068, 0.19829, 0.25237, 0.34626, 0.52687, 1.0313");
+                    values ("0.041840, 0.048205, 0.064796, 0.10590, 0.20303, 0.43344, 1.0010", \
+                        "0.042365, 0.048693, 0.065135, 0.10608, 0.20311, 0.43345, 1.0010", \
+                        "0.043174, 0.049671, 0.065797, 0.10633, 0.20325, 0.43355, 1.0009", \
+                        "0.049416, 0.055638, 0.071407, 0.10897, 0.20328, 0.43360, 1.0010", \
+                        "0.066924, 0.073219, 0.088308, 0.12358, 0.21002, 0.43402, 1.0013", \
+                        "0.10192, 0.10986, 0.12845, 0.16644, 0.24460, 0.44939, 1.0028", \
+                        "0.16438, 0.17599, 0.20261, 0.25615, 0.34966, 0.52914, 1.0340");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10973, 0.12267, 0.15592, 0.24085, 0.46013, 1.0376, 2.5748", \
-                        "0.11388, 0.12673, 0.15992, 0.24480, 0.46414, 1.0417, 2.5789", \
-                        "0.12546, 0.13825, 0.17112, 0.25567, 0.47515, 1.0531, 2.5906", \
-                        "0.15683, 0.16930, 0.20150, 0.28497, 0.50398, 1.0824, 2.6205", \
-                        "0.22773, 0.24035, 0.27240, 0.35482, 0.57212, 1.1499, 2.6884", \
-                        "0.37261, 0.38620, 0.42039, 0.50610, 0.72550, 1.3031, 2.8413", \
-                        "0.67321, 0.68869, 0.72687, 0.82047, 1.0538, 1.6459, 3.1903");
+                    values ("0.11816, 0.13081, 0.16353, 0.24769, 0.46621, 1.0432, 2.5801", \
+                        "0.12227, 0.13485, 0.16753, 0.25168, 0.47026, 1.0473, 2.5843", \
+                        "0.13376, 0.14625, 0.17868, 0.26262, 0.48140, 1.0588, 2.5961", \
+                        "0.16482, 0.17705, 0.20889, 0.29197, 0.51042, 1.0883, 2.6261", \
+                        "0.23557, 0.24787, 0.27958, 0.36171, 0.57872, 1.1561, 2.6941", \
+                        "0.38088, 0.39412, 0.42778, 0.51304, 0.73214, 1.3095, 2.8473", \
+                        "0.68234, 0.69731, 0.73480, 0.82776, 1.0607, 1.6524, 3.1965");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.061787, 0.068895, 0.086294, 0.12806, 0.22820, 0.46741, 1.0349", \
-                        "0.066421, 0.073544, 0.090968, 0.13277, 0.23292, 0.47220, 1.0396", \
-                        "0.079753, 0.086894, 0.10439, 0.14633, 0.24662, 0.48597, 1.0534", \
-                        "0.11590, 0.12302, 0.14056, 0.18272, 0.28335, 0.52312, 1.0910", \
-                        "0.19622, 0.20550, 0.22653, 0.27076, 0.37197, 0.61248, 1.1815", \
-                        "0.35382, 0.36662, 0.39602, 0.45747, 0.57422, 0.81699, 1.3879", \
-                        "0.67619, 0.69290, 0.73185, 0.81502, 0.97721, 1.2742, 1.8541");
+                    values ("0.066076, 0.072872, 0.089758, 0.13084, 0.23003, 0.46783, 1.0327", \
+                        "0.070753, 0.077552, 0.094470, 0.13559, 0.23480, 0.47260, 1.0375", \
+                        "0.084179, 0.091008, 0.10802, 0.14925, 0.24860, 0.48647, 1.0515", \
+                        "0.12036, 0.12723, 0.14430, 0.18579, 0.28553, 0.52381, 1.0891", \
+                        "0.20213, 0.21067, 0.23070, 0.27399, 0.37432, 0.61335, 1.1799", \
+                        "0.36138, 0.37348, 0.40162, 0.46145, 0.57672, 0.81817, 1.3866", \
+                        "0.68544, 0.70135, 0.73875, 0.81988, 0.98002, 1.2754, 1.8535");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062325, 0.075792, 0.11172, 0.20844, 0.46778, 1.1624, 3.0179", \
-                        "0.062389, 0.075797, 0.11168, 0.20845, 0.46786, 1.1624, 3.0178", \
-                        "0.062363, 0.075787, 0.11171, 0.20832, 0.46793, 1.1625, 3.0179", \
-                        "0.062460, 0.075796, 0.11171, 0.20837, 0.46794, 1.1625, 3.0180", \
-                        "0.064290, 0.077520, 0.11276, 0.20863, 0.46778, 1.1624, 3.0181", \
-                        "0.068001, 0.080981, 0.11637, 0.21178, 0.46850, 1.1624, 3.0183", \
-                        "0.071586, 0.085061, 0.12071, 0.21682, 0.47495, 1.1639, 3.0183");
+                    values ("0.072000, 0.085480, 0.12133, 0.21809, 0.47778, 1.1723, 3.0279", \
+                        "0.072007, 0.085412, 0.12140, 0.21796, 0.47764, 1.1723, 3.0279", \
+                        "0.072061, 0.085484, 0.12143, 0.21817, 0.47774, 1.1721, 3.0277", \
+                        "0.072151, 0.085582, 0.12140, 0.21825, 0.47756, 1.1722, 3.0279", \
+                        "0.073804, 0.086949, 0.12226, 0.21837, 0.47780, 1.1722, 3.0279", \
+                        "0.077392, 0.090539, 0.12598, 0.22133, 0.47829, 1.1724, 3.0281", \
+                        "0.081105, 0.094585, 0.13010, 0.22635, 0.48468, 1.1740, 3.0283");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037692, 0.044296, 0.061268, 0.10294, 0.20100, 0.43251, 1.0017", \
-                        "0.037659, 0.044270, 0.061256, 0.10293, 0.20100, 0.43250, 1.0017", \
-                        "0.037725, 0.044345, 0.061334, 0.10298, 0.20103, 0.43257, 1.0017", \
-                        "0.040877, 0.046785, 0.062837, 0.10381, 0.20142, 0.43270, 1.0018", \
-                        "0.060445, 0.066117, 0.079354, 0.11268, 0.20391, 0.43381, 1.0024", \
-                        "0.091295, 0.099251, 0.11682, 0.15462, 0.23273, 0.43978, 1.0047", \
-                        "0.13211, 0.14179, 0.16421, 0.21132, 0.30701, 0.50723, 1.0173");
+                    values ("0.042147, 0.048526, 0.065039, 0.10588, 0.20289, 0.43326, 1.0010", \
+                        "0.042119, 0.048506, 0.065044, 0.10590, 0.20288, 0.43331, 1.0009", \
+                        "0.042170, 0.048572, 0.065113, 0.10597, 0.20294, 0.43333, 1.0008", \
+                        "0.044826, 0.050717, 0.066555, 0.10681, 0.20338, 0.43352, 1.0011", \
+                        "0.064114, 0.069200, 0.082256, 0.11551, 0.20595, 0.43468, 1.0017", \
+                        "0.095718, 0.10316, 0.12001, 0.15697, 0.23431, 0.44090, 1.0042", \
+                        "0.13735, 0.14645, 0.16763, 0.21352, 0.30826, 0.50817, 1.0175");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029384, 0.033057, 0.042633, 0.067299, 0.13105, 0.29880, 0.74510", \
-                        "0.029753, 0.033397, 0.042952, 0.067605, 0.13138, 0.29916, 0.74550", \
-                        "0.031394, 0.035009, 0.044455, 0.068997, 0.13282, 0.30074, 0.74717", \
-                        "0.037200, 0.040711, 0.049933, 0.074115, 0.13779, 0.30590, 0.75254", \
-                        "0.051677, 0.055172, 0.064293, 0.088143, 0.15128, 0.31921, 0.76598", \
-                        "0.082711, 0.086352, 0.095755, 0.12000, 0.18330, 0.35093, 0.79760", \
-                        "0.14852, 0.15249, 0.16260, 0.18816, 0.25356, 0.42355, 0.87109");
+                    values ("0.032185, 0.035797, 0.045237, 0.069665, 0.13316, 0.30075, 0.74699", \
+                        "0.032541, 0.036129, 0.045557, 0.069983, 0.13350, 0.30112, 0.74738", \
+                        "0.034144, 0.037700, 0.047040, 0.071398, 0.13499, 0.30275, 0.74908", \
+                        "0.039854, 0.043323, 0.052472, 0.076542, 0.14005, 0.30798, 0.75449", \
+                        "0.054273, 0.057723, 0.066788, 0.090565, 0.15361, 0.32138, 0.76799", \
+                        "0.085361, 0.088950, 0.098273, 0.12244, 0.18567, 0.35318, 0.79972", \
+                        "0.15132, 0.15521, 0.16521, 0.19065, 0.25597, 0.42588, 0.87330");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016146, 0.014617, 0.010463, -0.00072159, -0.030801, -0.11134, -0.32668", \
-                        "0.016248, 0.014735, 0.010598, -0.00058206, -0.030652, -0.11118, -0.32652", \
-                        "0.016817, 0.015282, 0.011154, -0.00000073076, -0.030046, -0.11056, -0.32588", \
-                        "0.018892, 0.017302, 0.013099, 0.0018935, -0.028157, -0.10868, -0.32401", \
-                        "0.024848, 0.023190, 0.018794, 0.0072770, -0.023090, -0.10380, -0.31924", \
-                        "0.038281, 0.036706, 0.032424, 0.020909, -0.0099359, -0.091545, -0.30756", \
-                        "0.067834, 0.066331, 0.062238, 0.051025, 0.020617, -0.061287, -0.27903");
+                    values ("0.017064, 0.015519, 0.011348, 0.00012811, -0.029970, -0.11053, -0.32586", \
+                        "0.017190, 0.015633, 0.011477, 0.00027036, -0.029820, -0.11037, -0.32570", \
+                        "0.017752, 0.016202, 0.012045, 0.00085454, -0.029207, -0.10974, -0.32507", \
+                        "0.019796, 0.018205, 0.013993, 0.0027639, -0.027313, -0.10786, -0.32319", \
+                        "0.025690, 0.024035, 0.019653, 0.0081409, -0.022237, -0.10297, -0.31843", \
+                        "0.039115, 0.037538, 0.033255, 0.021746, -0.0090907, -0.090704, -0.30674", \
+                        "0.068668, 0.067156, 0.063050, 0.051831, 0.021427, -0.060463, -0.27820");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074648, 0.085355, 0.11304, 0.18402, 0.36812, 0.85461, 2.1510", \
-                        "0.078813, 0.089433, 0.11695, 0.18788, 0.37215, 0.85884, 2.1553", \
-                        "0.089388, 0.099738, 0.12681, 0.19747, 0.38205, 0.86922, 2.1660", \
-                        "0.11183, 0.12187, 0.14834, 0.21821, 0.40269, 0.89035, 2.1876", \
-                        "0.15188, 0.16231, 0.18935, 0.25957, 0.44389, 0.93197, 2.2300", \
-                        "0.22412, 0.23557, 0.26450, 0.33815, 0.52774, 1.0195, 2.3197", \
-                        "0.36047, 0.37370, 0.40640, 0.48708, 0.68931, 1.2010, 2.5154");
+                    values ("0.081212, 0.091716, 0.11909, 0.18974, 0.37368, 0.86014, 2.1566", \
+                        "0.085358, 0.095757, 0.12301, 0.19364, 0.37771, 0.86433, 2.1608", \
+                        "0.095779, 0.10600, 0.13289, 0.20328, 0.38764, 0.87473, 2.1715", \
+                        "0.11805, 0.12798, 0.15433, 0.22407, 0.40835, 0.89589, 2.1931", \
+                        "0.15821, 0.16848, 0.19536, 0.26540, 0.44958, 0.93756, 2.2354", \
+                        "0.23083, 0.24199, 0.27061, 0.34404, 0.53345, 1.0251, 2.3252", \
+                        "0.36797, 0.38077, 0.41293, 0.49318, 0.69516, 1.2067, 2.5209");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.061787, 0.068895, 0.086294, 0.12806, 0.22820, 0.46741, 1.0349", \
-                        "0.066421, 0.073544, 0.090968, 0.13277, 0.23292, 0.47220, 1.0396", \
-                        "0.079753, 0.086894, 0.10439, 0.14633, 0.24662, 0.48597, 1.0534", \
-                        "0.11590, 0.12302, 0.14056, 0.18272, 0.28335, 0.52312, 1.0910", \
-                        "0.19622, 0.20550, 0.22653, 0.27076, 0.37197, 0.61248, 1.1815", \
-                        "0.35382, 0.36662, 0.39602, 0.45747, 0.57422, 0.81699, 1.3879", \
-                        "0.67619, 0.69290, 0.73185, 0.81502, 0.97721, 1.2742, 1.8541");
+                    values ("0.066076, 0.072872, 0.089758, 0.13084, 0.23003, 0.46783, 1.0327", \
+                        "0.070753, 0.077552, 0.094470, 0.13559, 0.23480, 0.47260, 1.0375", \
+                        "0.084179, 0.091008, 0.10802, 0.14925, 0.24860, 0.48647, 1.0515", \
+                        "0.12036, 0.12723, 0.14430, 0.18579, 0.28553, 0.52381, 1.0891", \
+                        "0.20213, 0.21067, 0.23070, 0.27399, 0.37432, 0.61335, 1.1799", \
+                        "0.36138, 0.37348, 0.40162, 0.46145, 0.57672, 0.81817, 1.3866", \
+                        "0.68544, 0.70135, 0.73875, 0.81988, 0.98002, 1.2754, 1.8535");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050139, 0.063026, 0.097404, 0.18997, 0.43780, 1.0993, 2.8659", \
-                        "0.050179, 0.062977, 0.097504, 0.19018, 0.43782, 1.0992, 2.8658", \
-                        "0.050170, 0.063015, 0.097564, 0.19028, 0.43781, 1.0993, 2.8658", \
-                        "0.051023, 0.063490, 0.097663, 0.19020, 0.43785, 1.0993, 2.8659", \
-                        "0.054446, 0.066663, 0.10013, 0.19142, 0.43781, 1.0992, 2.8657", \
-                        "0.059658, 0.071631, 0.10461, 0.19561, 0.44116, 1.0994, 2.8661", \
-                        "0.064855, 0.077276, 0.11069, 0.20191, 0.44885, 1.1074, 2.8660");
+                    values ("0.059062, 0.072042, 0.10665, 0.19924, 0.44678, 1.1084, 2.8751", \
+                        "0.059089, 0.071953, 0.10661, 0.19937, 0.44682, 1.1084, 2.8749", \
+                        "0.059155, 0.071978, 0.10656, 0.19933, 0.44693, 1.1084, 2.8751", \
+                        "0.059706, 0.072460, 0.10655, 0.19922, 0.44695, 1.1084, 2.8750", \
+                        "0.063075, 0.075404, 0.10909, 0.20049, 0.44695, 1.1083, 2.8751", \
+                        "0.067950, 0.079968, 0.11335, 0.20467, 0.45028, 1.1084, 2.8752", \
+                        "0.073419, 0.085943, 0.11933, 0.21076, 0.45825, 1.1166, 2.8752");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037692, 0.044296, 0.061268, 0.10294, 0.20100, 0.43251, 1.0017", \
-                        "0.037659, 0.044270, 0.061256, 0.10293, 0.20100, 0.43250, 1.0014", \
-                        "0.037725, 0.044345, 0.061334, 0.10298, 0.20103, 0.43257, 1.0014", \
-                        "0.040877, 0.046785, 0.062837, 0.10381, 0.20142, 0.43270, 1.0017", \
-                        "0.060241, 0.065723, 0.079056, 0.11267, 0.20391, 0.43381, 1.0021", \
-                        "0.090704, 0.098357, 0.11590, 0.15368, 0.23217, 0.43965, 1.0046", \
-                        "0.13016, 0.14003, 0.16215, 0.20943, 0.30588, 0.50589, 1.0170");
+                    values ("0.042147, 0.048526, 0.065039, 0.10588, 0.20288, 0.43322, 1.0009", \
+                        "0.042119, 0.048506, 0.065044, 0.10590, 0.20287, 0.43331, 1.0007", \
+                        "0.042170, 0.048572, 0.065113, 0.10597, 0.20294, 0.43333, 1.0007", \
+                        "0.044826, 0.050717, 0.066555, 0.10681, 0.20338, 0.43352, 1.0011", \
+                        "0.063785, 0.069023, 0.081936, 0.11538, 0.20595, 0.43468, 1.0016", \
+                        "0.095069, 0.10225, 0.11907, 0.15599, 0.23391, 0.44078, 1.0040", \
+                        "0.13524, 0.14446, 0.16553, 0.21163, 0.30713, 0.50680, 1.0171");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10973, 0.12267, 0.15592, 0.24085, 0.46013, 1.0376, 2.5748", \
-                        "0.11388, 0.12673, 0.15992, 0.24480, 0.46414, 1.0417, 2.5789", \
-                        "0.12546, 0.13825, 0.17112, 0.25567, 0.47515, 1.0531, 2.5906", \
-                        "0.15683, 0.16930, 0.20150, 0.28497, 0.50398, 1.0824, 2.6205", \
-                        "0.22773, 0.24035, 0.27240, 0.35482, 0.57212, 1.1499, 2.6884", \
-                        "0.37261, 0.38620, 0.42039, 0.50610, 0.72550, 1.3031, 2.8413", \
-                        "0.67321, 0.68869, 0.72687, 0.82047, 1.0538, 1.6459, 3.1903");
+                    values ("0.11816, 0.13081, 0.16353, 0.24769, 0.46621, 1.0432, 2.5801", \
+                        "0.12227, 0.13485, 0.16753, 0.25168, 0.47026, 1.0473, 2.5843", \
+                        "0.13376, 0.14625, 0.17868, 0.26262, 0.48140, 1.0588, 2.5961", \
+                        "0.16482, 0.17705, 0.20889, 0.29197, 0.51042, 1.0883, 2.6261", \
+                        "0.23557, 0.24787, 0.27958, 0.36171, 0.57872, 1.1561, 2.6941", \
+                        "0.38088, 0.39412, 0.42778, 0.51304, 0.73214, 1.3095, 2.8473", \
+                        "0.68234, 0.69731, 0.73480, 0.82776, 1.0607, 1.6524, 3.1965");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058257, 0.065245, 0.082507, 0.12423, 0.22440, 0.46384, 1.0313", \
-                        "0.063189, 0.070205, 0.087496, 0.12924, 0.22944, 0.46889, 1.0363", \
-                        "0.077232, 0.084269, 0.10165, 0.14352, 0.24389, 0.48326, 1.0510", \
-                        "0.11412, 0.12116, 0.13857, 0.18063, 0.28130, 0.52113, 1.0890", \
-                        "0.19448, 0.20373, 0.22474, 0.26893, 0.37007, 0.61063, 1.1797", \
-                        "0.35161, 0.36430, 0.39371, 0.45519, 0.57213, 0.81490, 1.3856", \
-                        "0.67212, 0.68882, 0.72791, 0.81112, 0.97353, 1.2709, 1.8509");
+                    values ("0.062350, 0.069027, 0.085800, 0.12687, 0.22619, 0.46422, 1.0292", \
+                        "0.067316, 0.074016, 0.090806, 0.13191, 0.23124, 0.46918, 1.0343", \
+                        "0.081429, 0.088167, 0.10504, 0.14625, 0.24570, 0.48377, 1.0489", \
+                        "0.11837, 0.12512, 0.14206, 0.18346, 0.28321, 0.52163, 1.0871", \
+                        "0.20004, 0.20860, 0.22871, 0.27190, 0.37218, 0.61133, 1.1778", \
+                        "0.35894, 0.37091, 0.39908, 0.45889, 0.57435, 0.81584, 1.3841", \
+                        "0.68129, 0.69725, 0.73472, 0.81582, 0.97613, 1.2718, 1.8500");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062325, 0.075792, 0.11172, 0.20844, 0.46778, 1.1624, 3.0179", \
-                        "0.062389, 0.075797, 0.11168, 0.20845, 0.46786, 1.1624, 3.0178", \
-                        "0.062363, 0.075787, 0.11171, 0.20832, 0.46793, 1.1625, 3.0179", \
-                        "0.062460, 0.075796, 0.11171, 0.20837, 0.46794, 1.1625, 3.0180", \
-                        "0.064290, 0.077520, 0.11276, 0.20863, 0.46778, 1.1624, 3.0181", \
-                        "0.068001, 0.080981, 0.11637, 0.21178, 0.46850, 1.1624, 3.0183", \
-                        "0.071586, 0.085061, 0.12071, 0.21682, 0.47495, 1.1639, 3.0183");
+                    values ("0.072000, 0.085480, 0.12133, 0.21809, 0.47778, 1.1723, 3.0279", \
+                        "0.072007, 0.085412, 0.12140, 0.21796, 0.47764, 1.1723, 3.0279", \
+                        "0.072061, 0.085484, 0.12143, 0.21817, 0.47774, 1.1721, 3.0277", \
+                        "0.072151, 0.085582, 0.12140, 0.21825, 0.47756, 1.1722, 3.0279", \
+                        "0.073804, 0.086949, 0.12226, 0.21837, 0.47780, 1.1722, 3.0279", \
+                        "0.077392, 0.090539, 0.12598, 0.22133, 0.47829, 1.1724, 3.0281", \
+                        "0.081105, 0.094585, 0.13010, 0.22635, 0.48468, 1.1740, 3.0283");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036245, 0.043067, 0.060446, 0.10262, 0.20091, 0.43247, 1.0017", \
-                        "0.036283, 0.043096, 0.060463, 0.10263, 0.20091, 0.43248, 1.0017", \
-                        "0.036574, 0.043341, 0.060643, 0.10272, 0.20098, 0.43254, 1.0017", \
-                        "0.040567, 0.046386, 0.062371, 0.10356, 0.20140, 0.43270, 1.0018", \
-                        "0.060445, 0.066117, 0.079354, 0.11268, 0.20388, 0.43373, 1.0024", \
-                        "0.091295, 0.099251, 0.11682, 0.15462, 0.23273, 0.43978, 1.0047", \
-                        "0.13211, 0.14179, 0.16421, 0.21132, 0.30701, 0.50723, 1.0173");
+                    values ("0.040628, 0.047238, 0.064207, 0.10561, 0.20289, 0.43326, 1.0010", \
+                        "0.040659, 0.047263, 0.064211, 0.10562, 0.20288, 0.43329, 1.0009", \
+                        "0.040927, 0.047498, 0.064378, 0.10571, 0.20293, 0.43331, 1.0008", \
+                        "0.044348, 0.050217, 0.066022, 0.10656, 0.20338, 0.43352, 1.0011", \
+                        "0.064114, 0.069200, 0.082256, 0.11551, 0.20595, 0.43465, 1.0017", \
+                        "0.095718, 0.10316, 0.12001, 0.15697, 0.23431, 0.44090, 1.0042", \
+                        "0.13735, 0.14645, 0.16763, 0.21352, 0.30826, 0.50817, 1.0175");
                 }
             }
         }

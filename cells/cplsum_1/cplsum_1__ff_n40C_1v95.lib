@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0080220;
-            rise_capacitance : 0.0049183;
-            fall_capacitance : 0.011126;
+            capacitance : 0.0085211;
+            rise_capacitance : 0.0053745;
+            fall_capacitance : 0.011668;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010401;
-            rise_capacitance : 0.0010402;
-            fall_capacitance : 0.0010400;
+            capacitance : 0.0010627;
+            rise_capacitance : 0.0010631;
+            fall_capacitance : 0.0010624;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00058095;
-            rise_capacitance : 0.00058093;
-            fall_capacitance : 0.00058097;
+            capacitance : 0.00057620;
+            rise_capacitance : 0.00057598;
+            fall_capacitance : 0.00057642;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.090104;
+            max_capacitance : 0.089541;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10236, 0.11449, 0.14594, 0.22661, 0.43369, 0.97666, 2.4207", \
-                        "0.10593, 0.11804, 0.14942, 0.22999, 0.43712, 0.98018, 2.4243", \
-                        "0.11394, 0.12593, 0.15696, 0.23700, 0.44425, 0.98783, 2.4323", \
-                        "0.13201, 0.14378, 0.17428, 0.25358, 0.46076, 1.0053, 2.4506", \
-                        "0.18913, 0.20271, 0.23399, 0.30499, 0.49660, 1.0420, 2.4886", \
-                        "0.33368, 0.35282, 0.39745, 0.49123, 0.68335, 1.1772, 2.5682", \
-                        "0.64088, 0.66614, 0.72659, 0.85803, 1.1153, 1.6247, 2.9391");
+                    values ("0.11095, 0.12290, 0.15404, 0.23422, 0.44039, 0.98248, 2.4260", \
+                        "0.11455, 0.12647, 0.15751, 0.23759, 0.44393, 0.98610, 2.4297", \
+                        "0.12238, 0.13412, 0.16476, 0.24435, 0.45101, 0.99389, 2.4377", \
+                        "0.13954, 0.15109, 0.18129, 0.26025, 0.46716, 1.0113, 2.4560", \
+                        "0.19634, 0.20929, 0.23948, 0.31007, 0.50269, 1.0479, 2.4941", \
+                        "0.34401, 0.36236, 0.40563, 0.49759, 0.68868, 1.1823, 2.5739", \
+                        "0.65650, 0.68090, 0.73942, 0.86810, 1.1224, 1.6304, 2.9444");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096471, 0.10337, 0.12015, 0.16046, 0.25968, 0.50775, 1.1310", \
-                        "0.10056, 0.10748, 0.12426, 0.16460, 0.26380, 0.51185, 1.1351", \
-                        "0.11235, 0.11924, 0.13598, 0.17633, 0.27559, 0.52366, 1.1470", \
-                        "0.14197, 0.14880, 0.16553, 0.20596, 0.30534, 0.55346, 1.1768", \
-                        "0.20088, 0.20780, 0.22467, 0.26550, 0.36528, 0.61382, 1.2374", \
-                        "0.30635, 0.31354, 0.33063, 0.37124, 0.47156, 0.72306, 1.3492", \
-                        "0.51147, 0.51942, 0.53763, 0.57860, 0.67778, 0.92837, 1.5623");
+                    values ("0.10167, 0.10822, 0.12434, 0.16373, 0.26180, 0.50824, 1.1285", \
+                        "0.10582, 0.11237, 0.12852, 0.16793, 0.26600, 0.51246, 1.1327", \
+                        "0.11768, 0.12421, 0.14036, 0.17981, 0.27790, 0.52433, 1.1445", \
+                        "0.14732, 0.15384, 0.17003, 0.20962, 0.30781, 0.55423, 1.1743", \
+                        "0.20648, 0.21306, 0.22936, 0.26937, 0.36795, 0.61467, 1.2350", \
+                        "0.31287, 0.31964, 0.33619, 0.37606, 0.47491, 0.72382, 1.3461", \
+                        "0.51931, 0.52671, 0.54407, 0.58431, 0.68230, 0.93030, 1.5585");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052838, 0.066143, 0.10165, 0.19731, 0.45340, 1.1383, 2.9673", \
-                        "0.052793, 0.066064, 0.10167, 0.19731, 0.45343, 1.1383, 2.9672", \
-                        "0.052748, 0.066037, 0.10171, 0.19745, 0.45348, 1.1382, 2.9672", \
-                        "0.053181, 0.066277, 0.10164, 0.19723, 0.45364, 1.1384, 2.9672", \
-                        "0.065631, 0.077434, 0.10603, 0.19812, 0.45363, 1.1383, 2.9674", \
-                        "0.088219, 0.10512, 0.14317, 0.22351, 0.45522, 1.1383, 2.9674", \
-                        "0.11012, 0.13265, 0.18632, 0.29962, 0.52031, 1.1424, 2.9676");
+                    values ("0.062425, 0.075688, 0.11120, 0.20688, 0.46306, 1.1479, 2.9770", \
+                        "0.062372, 0.075613, 0.11128, 0.20708, 0.46310, 1.1480, 2.9769", \
+                        "0.062424, 0.075592, 0.11137, 0.20715, 0.46318, 1.1480, 2.9769", \
+                        "0.062654, 0.075790, 0.11136, 0.20689, 0.46317, 1.1481, 2.9769", \
+                        "0.075251, 0.086023, 0.11502, 0.20751, 0.46333, 1.1478, 2.9769", \
+                        "0.10181, 0.11756, 0.15382, 0.23279, 0.46444, 1.1481, 2.9770", \
+                        "0.12767, 0.14924, 0.20031, 0.31049, 0.52924, 1.1513, 2.9773");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034210, 0.040596, 0.057505, 0.10064, 0.20515, 0.45243, 1.0494", \
-                        "0.034212, 0.040605, 0.057502, 0.10065, 0.20518, 0.45244, 1.0494", \
-                        "0.034231, 0.040627, 0.057513, 0.10064, 0.20515, 0.45245, 1.0494", \
-                        "0.039368, 0.045611, 0.061674, 0.10162, 0.20517, 0.45244, 1.0494", \
-                        "0.054611, 0.060949, 0.076136, 0.11315, 0.20785, 0.45258, 1.0495", \
-                        "0.084976, 0.093339, 0.11203, 0.15018, 0.23462, 0.45902, 1.0509", \
-                        "0.13914, 0.15089, 0.17806, 0.23194, 0.32460, 0.51749, 1.0630");
+                    values ("0.038533, 0.044835, 0.061428, 0.10381, 0.20719, 0.45269, 1.0469", \
+                        "0.038522, 0.044804, 0.061420, 0.10382, 0.20720, 0.45267, 1.0468", \
+                        "0.038729, 0.045392, 0.062018, 0.10385, 0.20728, 0.45271, 1.0469", \
+                        "0.043518, 0.049949, 0.066361, 0.10618, 0.20713, 0.45265, 1.0467", \
+                        "0.058244, 0.064589, 0.079869, 0.11727, 0.21179, 0.45280, 1.0469", \
+                        "0.089411, 0.097457, 0.11601, 0.15406, 0.23777, 0.46242, 1.0481", \
+                        "0.14541, 0.15680, 0.18329, 0.23686, 0.32820, 0.51992, 1.0663");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029062, 0.032063, 0.039867, 0.059880, 0.11272, 0.25664, 0.63899", \
-                        "0.029434, 0.032392, 0.040109, 0.060072, 0.11254, 0.25649, 0.63887", \
-                        "0.031178, 0.034062, 0.041639, 0.061506, 0.11340, 0.25696, 0.63949", \
-                        "0.036502, 0.039455, 0.047089, 0.066932, 0.11895, 0.25981, 0.64260", \
-                        "0.048726, 0.052131, 0.060685, 0.081586, 0.13420, 0.27178, 0.65144", \
-                        "0.077099, 0.081054, 0.090968, 0.11482, 0.17092, 0.31016, 0.67558", \
-                        "0.14257, 0.14723, 0.15878, 0.18638, 0.25044, 0.39834, 0.76757");
+                    values ("0.031072, 0.034037, 0.041838, 0.062002, 0.11438, 0.25788, 0.64040", \
+                        "0.031421, 0.034349, 0.042030, 0.062056, 0.11423, 0.25784, 0.64001", \
+                        "0.033287, 0.036118, 0.043642, 0.063455, 0.11551, 0.25831, 0.64054", \
+                        "0.038748, 0.041622, 0.049158, 0.068916, 0.12095, 0.26109, 0.64370", \
+                        "0.051166, 0.054471, 0.062875, 0.083621, 0.13615, 0.27379, 0.65254", \
+                        "0.079781, 0.083615, 0.093391, 0.11705, 0.17295, 0.31213, 0.67763", \
+                        "0.14595, 0.15048, 0.16183, 0.18913, 0.25285, 0.40046, 0.76957");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025528, 0.024031, 0.019954, 0.0087746, -0.021390, -0.10204, -0.31778", \
-                        "0.025173, 0.023671, 0.019586, 0.0084318, -0.021731, -0.10244, -0.31812", \
-                        "0.024868, 0.023364, 0.019276, 0.0081163, -0.022026, -0.10275, -0.31835", \
-                        "0.024796, 0.023277, 0.019191, 0.0080566, -0.022046, -0.10271, -0.31828", \
-                        "0.025445, 0.023893, 0.019750, 0.0086134, -0.021456, -0.10208, -0.31764", \
-                        "0.027728, 0.026105, 0.021888, 0.010693, -0.019374, -0.099992, -0.31548", \
-                        "0.051818, 0.046925, 0.035936, 0.016481, -0.013635, -0.094248, -0.30978");
+                    values ("0.027699, 0.026158, 0.021968, 0.010677, -0.019599, -0.10034, -0.31611", \
+                        "0.027347, 0.025811, 0.021640, 0.010351, -0.019934, -0.10072, -0.31633", \
+                        "0.027062, 0.025529, 0.021368, 0.010079, -0.020196, -0.10096, -0.31660", \
+                        "0.026993, 0.025455, 0.021308, 0.010073, -0.020165, -0.10094, -0.31659", \
+                        "0.027553, 0.026000, 0.021843, 0.010660, -0.019513, -0.10026, -0.31590", \
+                        "0.029771, 0.028171, 0.023947, 0.012739, -0.017379, -0.098102, -0.31370", \
+                        "0.050109, 0.045499, 0.034958, 0.018506, -0.011622, -0.092295, -0.30793");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10236, 0.11449, 0.14594, 0.22661, 0.43369, 0.97666, 2.4207", \
-                        "0.10593, 0.11804, 0.14942, 0.22999, 0.43712, 0.98018, 2.4243", \
-                        "0.11394, 0.12593, 0.15696, 0.23700, 0.44425, 0.98783, 2.4323", \
-                        "0.13201, 0.14378, 0.17428, 0.25358, 0.46076, 1.0053, 2.4506", \
-                        "0.16754, 0.17956, 0.21038, 0.28968, 0.49660, 1.0420, 2.4886", \
-                        "0.23334, 0.24608, 0.27829, 0.35998, 0.57048, 1.1188, 2.5682", \
-                        "0.35597, 0.37017, 0.40525, 0.49220, 0.71194, 1.2754, 2.7370");
+                    values ("0.11095, 0.12290, 0.15404, 0.23422, 0.44039, 0.98248, 2.4260", \
+                        "0.11455, 0.12647, 0.15751, 0.23759, 0.44393, 0.98610, 2.4297", \
+                        "0.12238, 0.13412, 0.16476, 0.24435, 0.45101, 0.99389, 2.4377", \
+                        "0.13954, 0.15109, 0.18129, 0.26025, 0.46716, 1.0113, 2.4560", \
+                        "0.17550, 0.18716, 0.21735, 0.29609, 0.50269, 1.0479, 2.4941", \
+                        "0.24245, 0.25479, 0.28643, 0.36738, 0.57670, 1.1247, 2.5739", \
+                        "0.36663, 0.38031, 0.41468, 0.50085, 0.71971, 1.2817, 2.7429");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096471, 0.10337, 0.12015, 0.16046, 0.25968, 0.50775, 1.1310", \
-                        "0.10056, 0.10748, 0.12426, 0.16460, 0.26380, 0.51185, 1.1351", \
-                        "0.11235, 0.11924, 0.13598, 0.17633, 0.27559, 0.52366, 1.1470", \
-                        "0.14197, 0.14880, 0.16553, 0.20596, 0.30534, 0.55346, 1.1768", \
-                        "0.20088, 0.20780, 0.22467, 0.26550, 0.36528, 0.61382, 1.2374", \
-                        "0.30635, 0.31354, 0.33063, 0.37124, 0.47156, 0.72306, 1.3492", \
-                        "0.51147, 0.51942, 0.53763, 0.57860, 0.67778, 0.92837, 1.5623");
+                    values ("0.10167, 0.10822, 0.12434, 0.16373, 0.26180, 0.50824, 1.1285", \
+                        "0.10582, 0.11237, 0.12852, 0.16793, 0.26600, 0.51246, 1.1327", \
+                        "0.11768, 0.12421, 0.14036, 0.17981, 0.27790, 0.52433, 1.1445", \
+                        "0.14732, 0.15384, 0.17003, 0.20962, 0.30781, 0.55423, 1.1743", \
+                        "0.20648, 0.21306, 0.22936, 0.26937, 0.36795, 0.61467, 1.2350", \
+                        "0.31287, 0.31964, 0.33619, 0.37606, 0.47491, 0.72382, 1.3461", \
+                        "0.51931, 0.52671, 0.54407, 0.58431, 0.68230, 0.93030, 1.5585");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052838, 0.066143, 0.10165, 0.19731, 0.45340, 1.1383, 2.9673", \
-                        "0.052793, 0.066064, 0.10167, 0.19731, 0.45343, 1.1383, 2.9672", \
-                        "0.052748, 0.066037, 0.10171, 0.19745, 0.45348, 1.1382, 2.9672", \
-                        "0.053181, 0.066277, 0.10164, 0.19723, 0.45364, 1.1384, 2.9672", \
-                        "0.055267, 0.068217, 0.10317, 0.19812, 0.45363, 1.1383, 2.9674", \
-                        "0.058751, 0.071440, 0.10571, 0.20058, 0.45522, 1.1383, 2.9674", \
-                        "0.063655, 0.075821, 0.10977, 0.20358, 0.45942, 1.1424, 2.9676");
+                    values ("0.062425, 0.075688, 0.11120, 0.20688, 0.46306, 1.1479, 2.9770", \
+                        "0.062372, 0.075613, 0.11128, 0.20708, 0.46310, 1.1480, 2.9769", \
+                        "0.062424, 0.075592, 0.11137, 0.20715, 0.46318, 1.1480, 2.9769", \
+                        "0.062654, 0.075790, 0.11136, 0.20689, 0.46317, 1.1481, 2.9769", \
+                        "0.063886, 0.076839, 0.11211, 0.20751, 0.46333, 1.1478, 2.9769", \
+                        "0.067931, 0.080325, 0.11493, 0.20921, 0.46444, 1.1481, 2.9770", \
+                        "0.072589, 0.085259, 0.11908, 0.21287, 0.46824, 1.1513, 2.9773");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034210, 0.040596, 0.057505, 0.10064, 0.20515, 0.45243, 1.0494", \
-                        "0.034212, 0.040605, 0.057502, 0.10065, 0.20511, 0.45244, 1.0494", \
-                        "0.034231, 0.040627, 0.057513, 0.10064, 0.20515, 0.45245, 1.0494", \
-                        "0.034410, 0.040756, 0.057596, 0.10068, 0.20517, 0.45244, 1.0494", \
-                        "0.037683, 0.043543, 0.059604, 0.10178, 0.20557, 0.45258, 1.0495", \
-                        "0.044492, 0.049519, 0.063599, 0.10368, 0.20782, 0.45569, 1.0509", \
-                        "0.055290, 0.059820, 0.072163, 0.10791, 0.20768, 0.45689, 1.0597");
+                    values ("0.038533, 0.044835, 0.061428, 0.10381, 0.20712, 0.45269, 1.0469", \
+                        "0.038522, 0.044804, 0.061420, 0.10382, 0.20711, 0.45263, 1.0468", \
+                        "0.038540, 0.044839, 0.061421, 0.10380, 0.20711, 0.45267, 1.0468", \
+                        "0.038736, 0.045004, 0.061494, 0.10383, 0.20713, 0.45265, 1.0467", \
+                        "0.041686, 0.047460, 0.063261, 0.10472, 0.20743, 0.45280, 1.0469", \
+                        "0.048397, 0.053419, 0.067406, 0.10667, 0.20898, 0.45516, 1.0481", \
+                        "0.059390, 0.063758, 0.075981, 0.11127, 0.20934, 0.45578, 1.0551");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064268, 0.074794, 0.10237, 0.17381, 0.35985, 0.85177, 2.1624", \
-                        "0.069751, 0.080154, 0.10752, 0.17879, 0.36496, 0.85710, 2.1679", \
-                        "0.083042, 0.093242, 0.12023, 0.19124, 0.37765, 0.87027, 2.1814", \
-                        "0.11664, 0.12670, 0.15338, 0.22393, 0.41035, 0.90351, 2.2153", \
-                        "0.18913, 0.20271, 0.23399, 0.30499, 0.49126, 0.98483, 2.2974", \
-                        "0.33368, 0.35282, 0.39745, 0.49123, 0.68335, 1.1772, 2.4904", \
-                        "0.64088, 0.66614, 0.72659, 0.85803, 1.1153, 1.6247, 2.9391");
+                    values ("0.068682, 0.079099, 0.10668, 0.17858, 0.36542, 0.85798, 2.1689", \
+                        "0.074253, 0.084527, 0.11184, 0.18339, 0.37028, 0.86310, 2.1743", \
+                        "0.087873, 0.097926, 0.12480, 0.19583, 0.38265, 0.87594, 2.1876", \
+                        "0.12180, 0.13175, 0.15825, 0.22870, 0.41517, 0.90879, 2.2211", \
+                        "0.19634, 0.20929, 0.23948, 0.31007, 0.49616, 0.98988, 2.3029", \
+                        "0.34401, 0.36236, 0.40563, 0.49759, 0.68868, 1.1823, 2.4956", \
+                        "0.65650, 0.68090, 0.73942, 0.86810, 1.1224, 1.6304, 2.9444");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041141, 0.047754, 0.064101, 0.10416, 0.20339, 0.45164, 1.0751", \
-                        "0.037463, 0.044184, 0.060656, 0.10082, 0.20013, 0.44840, 1.0719", \
-                        "0.034106, 0.041047, 0.057394, 0.097558, 0.19689, 0.44515, 1.0686", \
-                        "0.027825, 0.035675, 0.053851, 0.094932, 0.19339, 0.44102, 1.0638", \
-                        "0.010341, 0.020093, 0.042517, 0.088805, 0.19131, 0.43719, 1.0584", \
-                        "-0.043217, -0.029565, 0.0016435, 0.063967, 0.18263, 0.43950, 1.0581", \
-                        "-0.18960, -0.16977, -0.12509, -0.034041, 0.13217, 0.43155, 1.0746");
+                    values ("0.046196, 0.052627, 0.068696, 0.10838, 0.20699, 0.45393, 1.0745", \
+                        "0.042682, 0.049194, 0.065386, 0.10519, 0.20388, 0.45092, 1.0716", \
+                        "0.039180, 0.045943, 0.062139, 0.10208, 0.20095, 0.44809, 1.0688", \
+                        "0.032291, 0.039951, 0.057951, 0.099289, 0.19781, 0.44481, 1.0653", \
+                        "0.015496, 0.024737, 0.046490, 0.092323, 0.19514, 0.44159, 1.0617", \
+                        "-0.035966, -0.023399, 0.0066107, 0.067820, 0.18573, 0.44302, 1.0628", \
+                        "-0.17910, -0.16075, -0.11824, -0.028849, 0.13587, 0.43423, 1.0781");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045940, 0.059250, 0.094760, 0.18910, 0.44023, 1.1105, 2.9011", \
-                        "0.045967, 0.059299, 0.094731, 0.18909, 0.44019, 1.1105, 2.9012", \
-                        "0.045968, 0.059263, 0.094842, 0.18906, 0.44004, 1.1107, 2.9013", \
-                        "0.047994, 0.060314, 0.094954, 0.18918, 0.44023, 1.1105, 2.9011", \
-                        "0.065631, 0.077434, 0.10603, 0.19111, 0.44015, 1.1106, 2.9010", \
-                        "0.088219, 0.10512, 0.14317, 0.22351, 0.44601, 1.1107, 2.9013", \
-                        "0.11012, 0.13265, 0.18632, 0.29962, 0.52031, 1.1198, 2.9014");
+                    values ("0.054343, 0.067858, 0.10386, 0.19848, 0.44945, 1.1199, 2.9106", \
+                        "0.054427, 0.067964, 0.10388, 0.19847, 0.44936, 1.1199, 2.9106", \
+                        "0.054505, 0.068006, 0.10369, 0.19849, 0.44936, 1.1200, 2.9104", \
+                        "0.056184, 0.068752, 0.10393, 0.19850, 0.44945, 1.1200, 2.9105", \
+                        "0.075251, 0.086023, 0.11502, 0.20018, 0.44958, 1.1200, 2.9106", \
+                        "0.10181, 0.11756, 0.15382, 0.23279, 0.45489, 1.1200, 2.9106", \
+                        "0.12767, 0.14924, 0.20031, 0.31049, 0.52924, 1.1288, 2.9108");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033027, 0.039581, 0.056869, 0.10048, 0.20514, 0.45241, 1.0494", \
-                        "0.033287, 0.039947, 0.057092, 0.10056, 0.20518, 0.45237, 1.0494", \
-                        "0.033737, 0.040357, 0.057335, 0.10030, 0.20510, 0.45236, 1.0494", \
-                        "0.039368, 0.045611, 0.061674, 0.10162, 0.20387, 0.45171, 1.0490", \
-                        "0.054611, 0.060949, 0.076136, 0.11315, 0.20785, 0.44913, 1.0475", \
-                        "0.084976, 0.093339, 0.11203, 0.15018, 0.23462, 0.45902, 1.0422", \
-                        "0.13914, 0.15089, 0.17806, 0.23194, 0.32460, 0.51749, 1.0630");
+                    values ("0.037411, 0.043839, 0.060782, 0.10369, 0.20719, 0.45268, 1.0468", \
+                        "0.037943, 0.044376, 0.061111, 0.10381, 0.20720, 0.45267, 1.0468", \
+                        "0.038729, 0.045392, 0.062018, 0.10385, 0.20728, 0.45271, 1.0469", \
+                        "0.043518, 0.049949, 0.066361, 0.10618, 0.20685, 0.45243, 1.0467", \
+                        "0.058244, 0.064589, 0.079869, 0.11727, 0.21179, 0.45142, 1.0460", \
+                        "0.089411, 0.097457, 0.11601, 0.15406, 0.23777, 0.46242, 1.0439", \
+                        "0.14541, 0.15680, 0.18329, 0.23686, 0.32820, 0.51992, 1.0663");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.089587, 0.10163, 0.13268, 0.21202, 0.41732, 0.95923, 2.4029", \
-                        "0.093968, 0.10595, 0.13682, 0.21604, 0.42146, 0.96352, 2.4073", \
-                        "0.10539, 0.11715, 0.14760, 0.22645, 0.43222, 0.97490, 2.4191", \
-                        "0.13162, 0.14320, 0.17325, 0.25155, 0.45728, 1.0008, 2.4456", \
-                        "0.18338, 0.19523, 0.22568, 0.30421, 0.50979, 1.0538, 2.4995", \
-                        "0.28413, 0.29681, 0.32887, 0.41033, 0.61999, 1.1669, 2.6150", \
-                        "0.48747, 0.50165, 0.53692, 0.62446, 0.84501, 1.4080, 2.8684");
+                    values ("0.097589, 0.10935, 0.13987, 0.21847, 0.42312, 0.96465, 2.4082", \
+                        "0.10189, 0.11359, 0.14397, 0.22252, 0.42728, 0.96902, 2.4126", \
+                        "0.11306, 0.12457, 0.15464, 0.23300, 0.43820, 0.98049, 2.4244", \
+                        "0.13899, 0.15038, 0.18015, 0.25810, 0.46340, 1.0065, 2.4510", \
+                        "0.19073, 0.20235, 0.23248, 0.31072, 0.51601, 1.0596, 2.5051", \
+                        "0.29179, 0.30417, 0.33584, 0.41694, 0.62625, 1.1729, 2.6206", \
+                        "0.49580, 0.50956, 0.54427, 0.63130, 0.85143, 1.4142, 2.8742");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053777, 0.060437, 0.076814, 0.11675, 0.21575, 0.46376, 1.0870", \
-                        "0.058935, 0.065616, 0.082029, 0.12201, 0.22106, 0.46908, 1.0923", \
-                        "0.073734, 0.080466, 0.096983, 0.13715, 0.23631, 0.48439, 1.1077", \
-                        "0.11252, 0.11935, 0.13608, 0.17660, 0.27622, 0.52471, 1.1483", \
-                        "0.19835, 0.20749, 0.22793, 0.27047, 0.37087, 0.62025, 1.2449", \
-                        "0.37100, 0.38416, 0.41414, 0.47463, 0.58687, 0.83792, 1.4647", \
-                        "0.72599, 0.74480, 0.78754, 0.87576, 1.0403, 1.3295, 1.9601");
+                    values ("0.057728, 0.064102, 0.080045, 0.11943, 0.21767, 0.46426, 1.0845", \
+                        "0.062934, 0.069338, 0.085318, 0.12476, 0.22301, 0.46967, 1.0899", \
+                        "0.077884, 0.084339, 0.10042, 0.14003, 0.23845, 0.48513, 1.1054", \
+                        "0.11682, 0.12337, 0.13968, 0.17965, 0.27849, 0.52560, 1.1463", \
+                        "0.20411, 0.21264, 0.23198, 0.27368, 0.37335, 0.62133, 1.2431", \
+                        "0.37900, 0.39139, 0.41987, 0.47863, 0.58951, 0.83938, 1.4632", \
+                        "0.73619, 0.75396, 0.79493, 0.88092, 1.0435, 1.3312, 1.9594");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052800, 0.066088, 0.10165, 0.19744, 0.45348, 1.1383, 2.9673", \
-                        "0.052800, 0.066073, 0.10171, 0.19735, 0.45350, 1.1383, 2.9672", \
-                        "0.052773, 0.066111, 0.10168, 0.19743, 0.45344, 1.1382, 2.9674", \
-                        "0.053058, 0.066196, 0.10158, 0.19733, 0.45355, 1.1383, 2.9671", \
-                        "0.054742, 0.067621, 0.10276, 0.19763, 0.45358, 1.1382, 2.9674", \
-                        "0.057258, 0.069941, 0.10463, 0.19956, 0.45466, 1.1382, 2.9672", \
-                        "0.060574, 0.072944, 0.10735, 0.20171, 0.45779, 1.1408, 2.9676");
+                    values ("0.062361, 0.075563, 0.11136, 0.20712, 0.46327, 1.1480, 2.9769", \
+                        "0.062380, 0.075707, 0.11125, 0.20708, 0.46318, 1.1480, 2.9769", \
+                        "0.062331, 0.075595, 0.11134, 0.20713, 0.46315, 1.1479, 2.9769", \
+                        "0.062589, 0.075706, 0.11134, 0.20708, 0.46332, 1.1480, 2.9767", \
+                        "0.063980, 0.076919, 0.11231, 0.20750, 0.46333, 1.1480, 2.9771", \
+                        "0.066352, 0.079156, 0.11406, 0.20899, 0.46419, 1.1481, 2.9771", \
+                        "0.069472, 0.082133, 0.11660, 0.21129, 0.46713, 1.1506, 2.9773");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033428, 0.040042, 0.057242, 0.10058, 0.20514, 0.45244, 1.0494", \
-                        "0.033364, 0.040009, 0.057220, 0.10058, 0.20516, 0.45244, 1.0494", \
-                        "0.033375, 0.040018, 0.057254, 0.10063, 0.20515, 0.45243, 1.0494", \
-                        "0.036322, 0.042235, 0.058468, 0.10121, 0.20545, 0.45255, 1.0495", \
-                        "0.055172, 0.060366, 0.072905, 0.10788, 0.20692, 0.45306, 1.0497", \
-                        "0.090950, 0.097946, 0.11496, 0.15104, 0.22872, 0.45613, 1.0508", \
-                        "0.14746, 0.15810, 0.18208, 0.23177, 0.32630, 0.51109, 1.0571");
+                    values ("0.037893, 0.044378, 0.061193, 0.10375, 0.20711, 0.45263, 1.0468", \
+                        "0.037843, 0.044329, 0.061170, 0.10377, 0.20710, 0.45267, 1.0468", \
+                        "0.037822, 0.044333, 0.061207, 0.10383, 0.20717, 0.45266, 1.0468", \
+                        "0.040211, 0.046154, 0.062348, 0.10445, 0.20746, 0.45285, 1.0470", \
+                        "0.058423, 0.063442, 0.075776, 0.11081, 0.20905, 0.45336, 1.0473", \
+                        "0.095173, 0.10215, 0.11831, 0.15359, 0.23073, 0.45671, 1.0485", \
+                        "0.15343, 0.16293, 0.18600, 0.23448, 0.32798, 0.51202, 1.0554");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024076, 0.027330, 0.035704, 0.056931, 0.11145, 0.25501, 0.63723", \
-                        "0.024488, 0.027718, 0.036024, 0.057213, 0.11179, 0.25541, 0.63767", \
-                        "0.026119, 0.029271, 0.037425, 0.058498, 0.11321, 0.25706, 0.63946", \
-                        "0.030832, 0.033931, 0.041977, 0.062889, 0.11763, 0.26178, 0.64445", \
-                        "0.041447, 0.044581, 0.052679, 0.073626, 0.12837, 0.27273, 0.65576", \
-                        "0.063977, 0.067245, 0.075602, 0.097007, 0.15241, 0.29754, 0.68129", \
-                        "0.11199, 0.11550, 0.12439, 0.14679, 0.20393, 0.35183, 0.73851");
+                    values ("0.026602, 0.029771, 0.037972, 0.058946, 0.11324, 0.25669, 0.63886", \
+                        "0.026983, 0.030128, 0.038280, 0.059239, 0.11359, 0.25711, 0.63930", \
+                        "0.028525, 0.031602, 0.039649, 0.060556, 0.11508, 0.25880, 0.64112", \
+                        "0.033159, 0.036208, 0.044165, 0.064966, 0.11958, 0.26357, 0.64613", \
+                        "0.043778, 0.046862, 0.054877, 0.075726, 0.13036, 0.27460, 0.65751", \
+                        "0.066365, 0.069579, 0.077840, 0.099149, 0.15446, 0.29948, 0.68310", \
+                        "0.11449, 0.11793, 0.12671, 0.14899, 0.20603, 0.35383, 0.74039");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014863, 0.013326, 0.0091621, -0.0020844, -0.032275, -0.11300, -0.32857", \
-                        "0.014965, 0.013424, 0.0092772, -0.0019561, -0.032129, -0.11285, -0.32842", \
-                        "0.015440, 0.013906, 0.0097767, -0.0014132, -0.031557, -0.11225, -0.32782", \
-                        "0.017148, 0.015588, 0.011425, 0.00023148, -0.029880, -0.11055, -0.32611", \
-                        "0.021929, 0.020289, 0.015973, 0.0046281, -0.025559, -0.10626, -0.32184", \
-                        "0.033439, 0.031788, 0.027394, 0.015755, -0.014872, -0.095921, -0.31165", \
-                        "0.059460, 0.057875, 0.053586, 0.041963, 0.010911, -0.071041, -0.28766");
+                    values ("0.015795, 0.014237, 0.010046, -0.0012254, -0.031423, -0.11215, -0.32773", \
+                        "0.015906, 0.014351, 0.010166, -0.0010928, -0.031278, -0.11200, -0.32758", \
+                        "0.016394, 0.014847, 0.010683, -0.00054063, -0.030705, -0.11140, -0.32698", \
+                        "0.018083, 0.016520, 0.012342, 0.0011181, -0.029020, -0.10970, -0.32526", \
+                        "0.022786, 0.021158, 0.016860, 0.0055162, -0.024689, -0.10541, -0.32099", \
+                        "0.034253, 0.032609, 0.028227, 0.016611, -0.014004, -0.095060, -0.31080", \
+                        "0.060274, 0.058675, 0.054387, 0.042772, 0.011747, -0.070182, -0.28681");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068455, 0.079167, 0.10699, 0.17853, 0.36446, 0.85627, 2.1668", \
-                        "0.072755, 0.083355, 0.11094, 0.18241, 0.36860, 0.86064, 2.1714", \
-                        "0.082924, 0.093288, 0.12049, 0.19172, 0.37826, 0.87088, 2.1820", \
-                        "0.10193, 0.11211, 0.13897, 0.20966, 0.39619, 0.88935, 2.2010", \
-                        "0.13364, 0.14411, 0.17142, 0.24273, 0.42959, 0.92339, 2.2359", \
-                        "0.18828, 0.19954, 0.22833, 0.30228, 0.49350, 0.99137, 2.3063", \
-                        "0.28681, 0.29964, 0.33176, 0.41170, 0.61269, 1.1264, 2.4552");
+                    values ("0.075004, 0.085545, 0.11307, 0.18432, 0.37009, 0.86188, 2.1725", \
+                        "0.079278, 0.089710, 0.11705, 0.18823, 0.37426, 0.86629, 2.1770", \
+                        "0.089381, 0.099619, 0.12665, 0.19766, 0.38400, 0.87654, 2.1876", \
+                        "0.10828, 0.11838, 0.14511, 0.21566, 0.40198, 0.89501, 2.2066", \
+                        "0.13999, 0.15038, 0.17754, 0.24872, 0.43540, 0.92905, 2.2414", \
+                        "0.19493, 0.20598, 0.23453, 0.30827, 0.49941, 0.99704, 2.3120", \
+                        "0.29418, 0.30668, 0.33837, 0.41790, 0.61856, 1.1322, 2.4609");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053777, 0.060437, 0.076814, 0.11675, 0.21575, 0.46376, 1.0870", \
-                        "0.058935, 0.065616, 0.082029, 0.12201, 0.22106, 0.46908, 1.0923", \
-                        "0.073734, 0.080466, 0.096983, 0.13715, 0.23631, 0.48439, 1.1077", \
-                        "0.11252, 0.11935, 0.13608, 0.17660, 0.27622, 0.52471, 1.1483", \
-                        "0.19835, 0.20749, 0.22793, 0.27047, 0.37087, 0.62025, 1.2449", \
-                        "0.37100, 0.38416, 0.41414, 0.47463, 0.58687, 0.83792, 1.4647", \
-                        "0.72599, 0.74480, 0.78754, 0.87576, 1.0403, 1.3295, 1.9601");
+                    values ("0.057728, 0.064102, 0.080045, 0.11943, 0.21767, 0.46426, 1.0845", \
+                        "0.062934, 0.069338, 0.085318, 0.12476, 0.22301, 0.46967, 1.0899", \
+                        "0.077884, 0.084339, 0.10042, 0.14003, 0.23845, 0.48513, 1.1054", \
+                        "0.11682, 0.12337, 0.13968, 0.17965, 0.27849, 0.52560, 1.1463", \
+                        "0.20411, 0.21264, 0.23198, 0.27368, 0.37335, 0.62133, 1.2431", \
+                        "0.37900, 0.39139, 0.41987, 0.47863, 0.58951, 0.83938, 1.4632", \
+                        "0.73619, 0.75396, 0.79493, 0.88092, 1.0435, 1.3312, 1.9594");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046814, 0.059973, 0.095077, 0.18921, 0.44023, 1.1105, 2.9012", \
-                        "0.046773, 0.059909, 0.095080, 0.18925, 0.44001, 1.1107, 2.9010", \
-                        "0.046762, 0.059927, 0.095047, 0.18929, 0.44017, 1.1107, 2.9011", \
-                        "0.047332, 0.060342, 0.095292, 0.18931, 0.44009, 1.1105, 2.9012", \
-                        "0.048960, 0.061760, 0.096590, 0.19000, 0.44017, 1.1107, 2.9010", \
-                        "0.052103, 0.064434, 0.098382, 0.19204, 0.44236, 1.1109, 2.9013", \
-                        "0.056407, 0.068790, 0.10232, 0.19515, 0.44607, 1.1154, 2.9016");
+                    values ("0.056094, 0.069237, 0.10441, 0.19839, 0.44949, 1.1200, 2.9106", \
+                        "0.056002, 0.069244, 0.10450, 0.19834, 0.44940, 1.1198, 2.9105", \
+                        "0.056102, 0.069205, 0.10450, 0.19853, 0.44941, 1.1200, 2.9105", \
+                        "0.056522, 0.069534, 0.10458, 0.19830, 0.44939, 1.1200, 2.9105", \
+                        "0.058000, 0.070942, 0.10573, 0.19951, 0.44950, 1.1199, 2.9106", \
+                        "0.060647, 0.073140, 0.10741, 0.20129, 0.45183, 1.1200, 2.9104", \
+                        "0.065248, 0.077442, 0.11135, 0.20445, 0.45524, 1.1250, 2.9108");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033428, 0.040042, 0.057242, 0.10058, 0.20514, 0.45244, 1.0494", \
-                        "0.033364, 0.040009, 0.057220, 0.10058, 0.20516, 0.45244, 1.0494", \
-                        "0.033375, 0.040018, 0.057254, 0.10063, 0.20515, 0.45243, 1.0494", \
-                        "0.036322, 0.042235, 0.058468, 0.10121, 0.20545, 0.45255, 1.0495", \
-                        "0.055172, 0.060366, 0.072899, 0.10788, 0.20692, 0.45306, 1.0497", \
-                        "0.090950, 0.097866, 0.11491, 0.15073, 0.22857, 0.45613, 1.0508", \
-                        "0.14746, 0.15805, 0.18202, 0.23167, 0.32610, 0.51095, 1.0571");
+                    values ("0.037893, 0.044378, 0.061193, 0.10375, 0.20711, 0.45263, 1.0468", \
+                        "0.037843, 0.044329, 0.061170, 0.10377, 0.20706, 0.45267, 1.0468", \
+                        "0.037822, 0.044333, 0.061207, 0.10383, 0.20717, 0.45266, 1.0468", \
+                        "0.040211, 0.046154, 0.062348, 0.10445, 0.20746, 0.45285, 1.0470", \
+                        "0.058404, 0.063370, 0.075756, 0.11081, 0.20905, 0.45336, 1.0473", \
+                        "0.095173, 0.10197, 0.11819, 0.15321, 0.23045, 0.45671, 1.0485", \
+                        "0.15343, 0.16283, 0.18570, 0.23431, 0.32770, 0.51182, 1.0553");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.089587, 0.10163, 0.13268, 0.21202, 0.41732, 0.95923, 2.4029", \
-                        "0.093968, 0.10595, 0.13682, 0.21604, 0.42146, 0.96352, 2.4073", \
-                        "0.10539, 0.11715, 0.14760, 0.22645, 0.43222, 0.97490, 2.4191", \
-                        "0.13162, 0.14320, 0.17325, 0.25155, 0.45728, 1.0008, 2.4456", \
-                        "0.18338, 0.19523, 0.22568, 0.30421, 0.50979, 1.0538, 2.4995", \
-                        "0.28413, 0.29681, 0.32887, 0.41033, 0.61999, 1.1669, 2.6150", \
-                        "0.48747, 0.50165, 0.53692, 0.62446, 0.84501, 1.4080, 2.8684");
+                    values ("0.097589, 0.10935, 0.13987, 0.21847, 0.42312, 0.96465, 2.4082", \
+                        "0.10189, 0.11359, 0.14397, 0.22252, 0.42728, 0.96902, 2.4126", \
+                        "0.11306, 0.12457, 0.15464, 0.23300, 0.43820, 0.98049, 2.4244", \
+                        "0.13899, 0.15038, 0.18015, 0.25810, 0.46340, 1.0065, 2.4510", \
+                        "0.19073, 0.20235, 0.23248, 0.31072, 0.51601, 1.0596, 2.5051", \
+                        "0.29179, 0.30417, 0.33584, 0.41694, 0.62625, 1.1729, 2.6206", \
+                        "0.49580, 0.50956, 0.54427, 0.63130, 0.85143, 1.4142, 2.8742");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050704, 0.057208, 0.073404, 0.11329, 0.21234, 0.46044, 1.0838", \
-                        "0.056187, 0.062729, 0.078974, 0.11890, 0.21796, 0.46610, 1.0894", \
-                        "0.071682, 0.078297, 0.094675, 0.13479, 0.23399, 0.48215, 1.1055", \
-                        "0.11113, 0.11786, 0.13443, 0.17486, 0.27448, 0.52301, 1.1467", \
-                        "0.19701, 0.20616, 0.22658, 0.26902, 0.36934, 0.61871, 1.2434", \
-                        "0.36952, 0.38276, 0.41266, 0.47315, 0.58539, 0.83636, 1.4631", \
-                        "0.72430, 0.74305, 0.78582, 0.87402, 1.0386, 1.3278, 1.9584");
+                    values ("0.054510, 0.060742, 0.076514, 0.11589, 0.21425, 0.46102, 1.0815", \
+                        "0.060035, 0.066299, 0.082118, 0.12153, 0.21991, 0.46671, 1.0871", \
+                        "0.075641, 0.081980, 0.097913, 0.13748, 0.23597, 0.48275, 1.1033", \
+                        "0.11522, 0.12167, 0.13780, 0.17767, 0.27654, 0.52371, 1.1445", \
+                        "0.20263, 0.21111, 0.23044, 0.27199, 0.37159, 0.61960, 1.2413", \
+                        "0.37741, 0.38978, 0.41820, 0.47695, 0.58782, 0.83759, 1.4615", \
+                        "0.73435, 0.75210, 0.79308, 0.87896, 1.0415, 1.3293, 1.9575");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052800, 0.066088, 0.10165, 0.19744, 0.45348, 1.1383, 2.9673", \
-                        "0.052800, 0.066073, 0.10171, 0.19735, 0.45350, 1.1383, 2.9672", \
-                        "0.052773, 0.066111, 0.10168, 0.19743, 0.45344, 1.1382, 2.9674", \
-                        "0.053058, 0.066196, 0.10158, 0.19733, 0.45355, 1.1383, 2.9671", \
-                        "0.054742, 0.067621, 0.10276, 0.19763, 0.45358, 1.1382, 2.9674", \
-                        "0.057258, 0.069941, 0.10463, 0.19956, 0.45466, 1.1382, 2.9672", \
-                        "0.060574, 0.072944, 0.10735, 0.20171, 0.45779, 1.1408, 2.9676");
+                    values ("0.062361, 0.075563, 0.11136, 0.20712, 0.46327, 1.1480, 2.9769", \
+                        "0.062380, 0.075707, 0.11125, 0.20708, 0.46318, 1.1480, 2.9769", \
+                        "0.062331, 0.075595, 0.11134, 0.20713, 0.46315, 1.1479, 2.9769", \
+                        "0.062589, 0.075706, 0.11134, 0.20708, 0.46332, 1.1480, 2.9767", \
+                        "0.063980, 0.076919, 0.11231, 0.20750, 0.46333, 1.1480, 2.9771", \
+                        "0.066352, 0.079156, 0.11406, 0.20899, 0.46419, 1.1481, 2.9771", \
+                        "0.069472, 0.082133, 0.11660, 0.21129, 0.46713, 1.1506, 2.9773");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032060, 0.038874, 0.056459, 0.10028, 0.20505, 0.45234, 1.0494", \
-                        "0.032096, 0.038895, 0.056470, 0.10029, 0.20502, 0.45238, 1.0493", \
-                        "0.032355, 0.039101, 0.056603, 0.10037, 0.20507, 0.45237, 1.0494", \
-                        "0.035950, 0.041809, 0.057962, 0.10091, 0.20534, 0.45250, 1.0494", \
-                        "0.055160, 0.060305, 0.072905, 0.10783, 0.20677, 0.45298, 1.0497", \
-                        "0.090578, 0.097946, 0.11496, 0.15104, 0.22872, 0.45600, 1.0508", \
-                        "0.14734, 0.15810, 0.18208, 0.23177, 0.32630, 0.51109, 1.0571");
+                    values ("0.036430, 0.043102, 0.060353, 0.10347, 0.20707, 0.45258, 1.0468", \
+                        "0.036460, 0.043120, 0.060361, 0.10349, 0.20710, 0.45264, 1.0467", \
+                        "0.036703, 0.043307, 0.060483, 0.10357, 0.20713, 0.45260, 1.0468", \
+                        "0.039713, 0.045656, 0.061757, 0.10412, 0.20738, 0.45277, 1.0469", \
+                        "0.058423, 0.063442, 0.075776, 0.11078, 0.20890, 0.45333, 1.0472", \
+                        "0.094917, 0.10215, 0.11831, 0.15359, 0.23073, 0.45663, 1.0485", \
+                        "0.15316, 0.16293, 0.18600, 0.23448, 0.32798, 0.51202, 1.0554");
                 }
             }
         }

@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0072420;
-            rise_capacitance : 0.0045679;
-            fall_capacitance : 0.0099160;
+            capacitance : 0.0076689;
+            rise_capacitance : 0.0050488;
+            fall_capacitance : 0.010289;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.00097988;
-            rise_capacitance : 0.00098001;
-            fall_capacitance : 0.00097976;
+            capacitance : 0.0010018;
+            rise_capacitance : 0.0010017;
+            fall_capacitance : 0.0010019;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00058123;
-            rise_capacitance : 0.00058118;
-            fall_capacitance : 0.00058128;
+            capacitance : 0.00057600;
+            rise_capacitance : 0.00057622;
+            fall_capacitance : 0.00057578;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.029772;
+            max_capacitance : 0.030315;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28195, 0.31130, 0.38709, 0.58018, 1.0765, 2.3852, 5.8728", \
-                        "0.28687, 0.31621, 0.39196, 0.58509, 1.0816, 2.3903, 5.8778", \
-                        "0.29874, 0.32800, 0.40350, 0.59638, 1.0932, 2.4022, 5.8898", \
-                        "0.32501, 0.35383, 0.42827, 0.62012, 1.1178, 2.4283, 5.9167", \
-                        "0.38635, 0.41453, 0.48781, 0.67858, 1.1773, 2.4905, 5.9808", \
-                        "0.53181, 0.56039, 0.63347, 0.82322, 1.3217, 2.6378, 6.1312", \
-                        "0.96804, 1.0122, 1.1105, 1.3053, 1.7552, 2.9700, 6.4709");
+                    values ("0.30090, 0.32978, 0.40500, 0.59687, 1.0908, 2.3972, 5.8835", \
+                        "0.30585, 0.33475, 0.40998, 0.60217, 1.0964, 2.4027, 5.8887", \
+                        "0.31768, 0.34648, 0.42143, 0.61366, 1.1088, 2.4153, 5.9011", \
+                        "0.34342, 0.37163, 0.44528, 0.63657, 1.1336, 2.4422, 5.9286", \
+                        "0.40165, 0.42944, 0.50230, 0.69284, 1.1918, 2.5046, 5.9931", \
+                        "0.54664, 0.57459, 0.64710, 0.83637, 1.3348, 2.6513, 6.1440", \
+                        "0.98562, 1.0277, 1.1231, 1.3150, 1.7648, 2.9825, 6.4837");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.49381, 0.54958, 0.67965, 0.96931, 1.6103, 3.0336, 6.2233", \
-                        "0.49913, 0.55496, 0.68511, 0.97481, 1.6158, 3.0390, 6.2286", \
-                        "0.51301, 0.56885, 0.69915, 0.98896, 1.6298, 3.0529, 6.2425", \
-                        "0.54790, 0.60362, 0.73405, 1.0242, 1.6652, 3.0882, 6.2778", \
-                        "0.63209, 0.68758, 0.81785, 1.1090, 1.7509, 3.1741, 6.3636", \
-                        "0.81854, 0.87390, 1.0047, 1.2981, 1.9425, 3.3668, 6.5566", \
-                        "1.1690, 1.2266, 1.3627, 1.6624, 2.3157, 3.7489, 6.9460");
+                    values ("0.52916, 0.57963, 0.70000, 0.97609, 1.6004, 2.9996, 6.1472", \
+                        "0.53457, 0.58518, 0.70567, 0.98179, 1.6059, 3.0050, 6.1525", \
+                        "0.54874, 0.59949, 0.72031, 0.99657, 1.6203, 3.0190, 6.1665", \
+                        "0.58396, 0.63490, 0.75631, 1.0331, 1.6565, 3.0549, 6.2021", \
+                        "0.66795, 0.71884, 0.84091, 1.1194, 1.7437, 3.1415, 6.2882", \
+                        "0.85238, 0.90337, 1.0265, 1.3081, 1.9354, 3.3338, 6.4801", \
+                        "1.2017, 1.2542, 1.3813, 1.6685, 2.3039, 3.7095, 6.8607");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11845, 0.14745, 0.22580, 0.43670, 1.0024, 2.5147, 6.5540", \
-                        "0.11854, 0.14731, 0.22580, 0.43676, 1.0024, 2.5147, 6.5540", \
-                        "0.11834, 0.14753, 0.22589, 0.43668, 1.0024, 2.5147, 6.5541", \
-                        "0.11859, 0.14732, 0.22589, 0.43676, 1.0024, 2.5147, 6.5541", \
-                        "0.11840, 0.14738, 0.22590, 0.43685, 1.0023, 2.5147, 6.5540", \
-                        "0.12134, 0.14975, 0.22687, 0.43681, 1.0025, 2.5148, 6.5540", \
-                        "0.18350, 0.21357, 0.28037, 0.44709, 1.0034, 2.5148, 6.5541");
+                    values ("0.13934, 0.16867, 0.24714, 0.45809, 1.0238, 2.5361, 6.5755", \
+                        "0.13964, 0.16864, 0.24718, 0.45806, 1.0237, 2.5361, 6.5755", \
+                        "0.13931, 0.16863, 0.24713, 0.45812, 1.0238, 2.5361, 6.5754", \
+                        "0.13957, 0.16848, 0.24725, 0.45815, 1.0238, 2.5361, 6.5755", \
+                        "0.13966, 0.16863, 0.24722, 0.45823, 1.0238, 2.5361, 6.5756", \
+                        "0.14154, 0.16987, 0.24796, 0.45834, 1.0237, 2.5362, 6.5755", \
+                        "0.21205, 0.23993, 0.30256, 0.46810, 1.0245, 2.5362, 6.5755");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31970, 0.37167, 0.49531, 0.77253, 1.3666, 2.6233, 5.3137", \
-                        "0.31990, 0.37160, 0.49550, 0.77262, 1.3666, 2.6234, 5.3136", \
-                        "0.31960, 0.37161, 0.49553, 0.77281, 1.3667, 2.6234, 5.3138", \
-                        "0.32027, 0.37183, 0.49564, 0.77275, 1.3668, 2.6233, 5.3138", \
-                        "0.31946, 0.37157, 0.49530, 0.77255, 1.3665, 2.6232, 5.3136", \
-                        "0.36288, 0.39765, 0.49537, 0.77265, 1.3665, 2.6233, 5.3137", \
-                        "0.42645, 0.47959, 0.59221, 0.81669, 1.3715, 2.6261, 5.3152");
+                    values ("0.34461, 0.39301, 0.51007, 0.77647, 1.3545, 2.5867, 5.2363", \
+                        "0.34480, 0.39334, 0.51025, 0.77650, 1.3546, 2.5868, 5.2362", \
+                        "0.34572, 0.39359, 0.51049, 0.77671, 1.3547, 2.5868, 5.2361", \
+                        "0.34664, 0.39460, 0.51105, 0.77705, 1.3549, 2.5870, 5.2363", \
+                        "0.34542, 0.39253, 0.50962, 0.77619, 1.3544, 2.5867, 5.2362", \
+                        "0.40286, 0.43242, 0.52218, 0.77580, 1.3541, 2.5865, 5.2359", \
+                        "0.46216, 0.51384, 0.62331, 0.83925, 1.3582, 2.5890, 5.2377");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021155, 0.022954, 0.027550, 0.040816, 0.074721, 0.16300, 0.38547", \
-                        "0.021138, 0.022905, 0.027455, 0.040746, 0.074631, 0.16294, 0.38543", \
-                        "0.021301, 0.023022, 0.027551, 0.040537, 0.074505, 0.16284, 0.38543", \
-                        "0.022171, 0.023875, 0.028372, 0.040348, 0.074429, 0.16296, 0.38578", \
-                        "0.025497, 0.027200, 0.031701, 0.043620, 0.075679, 0.16457, 0.38795", \
-                        "0.033034, 0.035055, 0.040093, 0.052553, 0.084410, 0.17028, 0.39485", \
-                        "0.047700, 0.050415, 0.056983, 0.071991, 0.10620, 0.19062, 0.41183");
+                    values ("0.022214, 0.024020, 0.028769, 0.041871, 0.075575, 0.16357, 0.38570", \
+                        "0.022102, 0.023839, 0.028580, 0.041847, 0.075558, 0.16355, 0.38568", \
+                        "0.022244, 0.023980, 0.028545, 0.041670, 0.075491, 0.16352, 0.38572", \
+                        "0.023195, 0.024879, 0.029378, 0.041358, 0.075385, 0.16367, 0.38608", \
+                        "0.026541, 0.028218, 0.032714, 0.044608, 0.076468, 0.16526, 0.38824", \
+                        "0.034043, 0.036024, 0.041014, 0.053471, 0.085361, 0.17090, 0.39517", \
+                        "0.048663, 0.051309, 0.057762, 0.072750, 0.10703, 0.19152, 0.41219");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017245, 0.016281, 0.013595, 0.0061424, -0.014163, -0.068484, -0.21362", \
-                        "0.017122, 0.016152, 0.013481, 0.0060067, -0.014313, -0.068582, -0.21374", \
-                        "0.016914, 0.015978, 0.013280, 0.0058203, -0.014453, -0.068786, -0.21397", \
-                        "0.016713, 0.015750, 0.013072, 0.0056071, -0.014676, -0.069005, -0.21413", \
-                        "0.016529, 0.015557, 0.012862, 0.0054082, -0.014850, -0.069164, -0.21429", \
-                        "0.016363, 0.015375, 0.012667, 0.0052303, -0.014984, -0.069285, -0.21440", \
-                        "0.016276, 0.015268, 0.012532, 0.0050922, -0.015079, -0.069327, -0.21443");
+                    values ("0.018766, 0.017748, 0.014991, 0.0073936, -0.012962, -0.067349, -0.21250", \
+                        "0.018624, 0.017575, 0.014873, 0.0072933, -0.013130, -0.067468, -0.21262", \
+                        "0.018420, 0.017445, 0.014716, 0.0071506, -0.013253, -0.067642, -0.21280", \
+                        "0.018225, 0.017244, 0.014516, 0.0069595, -0.013424, -0.067818, -0.21299", \
+                        "0.018044, 0.017056, 0.014329, 0.0068111, -0.013548, -0.067947, -0.21313", \
+                        "0.017850, 0.016854, 0.014125, 0.0066546, -0.013628, -0.068022, -0.21321", \
+                        "0.017714, 0.016705, 0.013964, 0.0065099, -0.013694, -0.068011, -0.21320");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28195, 0.31130, 0.38709, 0.58018, 1.0765, 2.3852, 5.8728", \
-                        "0.28687, 0.31621, 0.39196, 0.58509, 1.0816, 2.3903, 5.8778", \
-                        "0.29874, 0.32800, 0.40350, 0.59638, 1.0932, 2.4022, 5.8898", \
-                        "0.32501, 0.35383, 0.42827, 0.62012, 1.1178, 2.4283, 5.9167", \
-                        "0.38635, 0.41453, 0.48781, 0.67858, 1.1773, 2.4905, 5.9808", \
-                        "0.53181, 0.56039, 0.63347, 0.82322, 1.3217, 2.6378, 6.1312", \
-                        "0.83233, 0.86318, 0.94099, 1.1386, 1.6462, 2.9700, 6.4709");
+                    values ("0.30090, 0.32978, 0.40500, 0.59687, 1.0908, 2.3972, 5.8835", \
+                        "0.30585, 0.33475, 0.40998, 0.60217, 1.0964, 2.4027, 5.8887", \
+                        "0.31768, 0.34648, 0.42143, 0.61366, 1.1088, 2.4153, 5.9011", \
+                        "0.34342, 0.37163, 0.44528, 0.63657, 1.1336, 2.4422, 5.9286", \
+                        "0.40165, 0.42944, 0.50230, 0.69284, 1.1918, 2.5046, 5.9931", \
+                        "0.54664, 0.57459, 0.64710, 0.83637, 1.3348, 2.6513, 6.1440", \
+                        "0.85006, 0.88003, 0.95666, 1.1526, 1.6589, 2.9825, 6.4837");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.49381, 0.54958, 0.67965, 0.96931, 1.6103, 3.0336, 6.2233", \
-                        "0.49913, 0.55496, 0.68511, 0.97481, 1.6158, 3.0390, 6.2286", \
-                        "0.51301, 0.56885, 0.69915, 0.98896, 1.6298, 3.0529, 6.2425", \
-                        "0.54790, 0.60362, 0.73405, 1.0242, 1.6652, 3.0882, 6.2778", \
-                        "0.63209, 0.68758, 0.81785, 1.1090, 1.7509, 3.1741, 6.3636", \
-                        "0.81854, 0.87390, 1.0047, 1.2981, 1.9425, 3.3668, 6.5566", \
-                        "1.1690, 1.2266, 1.3627, 1.6624, 2.3157, 3.7489, 6.9460");
+                    values ("0.52916, 0.57963, 0.70000, 0.97609, 1.6004, 2.9996, 6.1472", \
+                        "0.53457, 0.58518, 0.70567, 0.98179, 1.6059, 3.0050, 6.1525", \
+                        "0.54874, 0.59949, 0.72031, 0.99657, 1.6203, 3.0190, 6.1665", \
+                        "0.58396, 0.63490, 0.75631, 1.0331, 1.6565, 3.0549, 6.2021", \
+                        "0.66795, 0.71884, 0.84091, 1.1194, 1.7437, 3.1415, 6.2882", \
+                        "0.85238, 0.90337, 1.0265, 1.3081, 1.9354, 3.3338, 6.4801", \
+                        "1.2017, 1.2542, 1.3813, 1.6685, 2.3039, 3.7095, 6.8607");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11845, 0.14745, 0.22580, 0.43670, 1.0024, 2.5147, 6.5540", \
-                        "0.11854, 0.14731, 0.22580, 0.43676, 1.0024, 2.5147, 6.5540", \
-                        "0.11834, 0.14753, 0.22589, 0.43668, 1.0024, 2.5147, 6.5541", \
-                        "0.11859, 0.14732, 0.22589, 0.43676, 1.0024, 2.5147, 6.5541", \
-                        "0.11840, 0.14738, 0.22590, 0.43685, 1.0023, 2.5147, 6.5540", \
-                        "0.12105, 0.14975, 0.22687, 0.43681, 1.0025, 2.5148, 6.5540", \
-                        "0.12657, 0.15545, 0.23232, 0.44137, 1.0034, 2.5148, 6.5541");
+                    values ("0.13934, 0.16867, 0.24714, 0.45809, 1.0238, 2.5361, 6.5755", \
+                        "0.13964, 0.16864, 0.24718, 0.45806, 1.0237, 2.5361, 6.5755", \
+                        "0.13931, 0.16863, 0.24713, 0.45812, 1.0238, 2.5361, 6.5754", \
+                        "0.13957, 0.16848, 0.24725, 0.45815, 1.0238, 2.5361, 6.5755", \
+                        "0.13966, 0.16863, 0.24722, 0.45823, 1.0238, 2.5361, 6.5756", \
+                        "0.14154, 0.16987, 0.24796, 0.45834, 1.0237, 2.5362, 6.5755", \
+                        "0.14725, 0.17565, 0.25240, 0.46145, 1.0245, 2.5362, 6.5755");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31970, 0.37167, 0.49531, 0.77253, 1.3666, 2.6233, 5.3137", \
-                        "0.31990, 0.37160, 0.49550, 0.77259, 1.3666, 2.6234, 5.3136", \
-                        "0.31950, 0.37161, 0.49539, 0.77245, 1.3666, 2.6233, 5.3138", \
-                        "0.31960, 0.37156, 0.49536, 0.77240, 1.3666, 2.6233, 5.3138", \
-                        "0.31946, 0.37157, 0.49530, 0.77255, 1.3665, 2.6232, 5.3136", \
-                        "0.31934, 0.37146, 0.49537, 0.77265, 1.3665, 2.6233, 5.3137", \
-                        "0.32948, 0.38245, 0.50742, 0.78273, 1.3715, 2.6261, 5.3152");
+                    values ("0.34460, 0.39268, 0.50954, 0.77604, 1.3544, 2.5867, 5.2363", \
+                        "0.34480, 0.39276, 0.50952, 0.77592, 1.3543, 2.5868, 5.2362", \
+                        "0.34467, 0.39274, 0.50949, 0.77596, 1.3543, 2.5867, 5.2361", \
+                        "0.34460, 0.39267, 0.50945, 0.77584, 1.3542, 2.5867, 5.2362", \
+                        "0.34460, 0.39253, 0.50962, 0.77577, 1.3541, 2.5866, 5.2362", \
+                        "0.34404, 0.39255, 0.50939, 0.77580, 1.3541, 2.5865, 5.2359", \
+                        "0.34955, 0.39899, 0.51759, 0.78389, 1.3582, 2.5890, 5.2377");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15813, 0.18300, 0.24775, 0.41534, 0.85475, 2.0216, 5.1342", \
-                        "0.16457, 0.18920, 0.25360, 0.42107, 0.86081, 2.0280, 5.1408", \
-                        "0.17955, 0.20392, 0.26794, 0.43525, 0.87538, 2.0432, 5.1564", \
-                        "0.21574, 0.23983, 0.30346, 0.47082, 0.91161, 2.0803, 5.1942", \
-                        "0.30858, 0.33250, 0.39575, 0.56279, 1.0040, 2.1738, 5.2885", \
-                        "0.52707, 0.55360, 0.61850, 0.78691, 1.2291, 2.4002, 5.5164", \
-                        "0.96804, 1.0122, 1.1105, 1.3053, 1.7552, 2.9305, 6.0495");
+                    values ("0.16679, 0.19180, 0.25740, 0.42693, 0.86838, 2.0365, 5.1496", \
+                        "0.17289, 0.19755, 0.26254, 0.43179, 0.87373, 2.0425, 5.1559", \
+                        "0.18794, 0.21223, 0.27644, 0.44489, 0.88715, 2.0569, 5.1711", \
+                        "0.22490, 0.24874, 0.31223, 0.47988, 0.92202, 2.0928, 5.2082", \
+                        "0.31833, 0.34197, 0.40499, 0.57192, 1.0136, 2.1848, 5.3015", \
+                        "0.53844, 0.56364, 0.62807, 0.79623, 1.2385, 2.4102, 5.5280", \
+                        "0.98562, 1.0277, 1.1231, 1.3150, 1.7648, 2.9402, 6.0599");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.36175, 0.41657, 0.54587, 0.83764, 1.4829, 2.9103, 6.1032", \
-                        "0.35736, 0.41272, 0.54267, 0.83486, 1.4804, 2.9078, 6.1008", \
-                        "0.34957, 0.40580, 0.53699, 0.83032, 1.4766, 2.9044, 6.0976", \
-                        "0.33897, 0.39592, 0.52869, 0.82375, 1.4710, 2.8993, 6.0924", \
-                        "0.33232, 0.38835, 0.52078, 0.81625, 1.4631, 2.8895, 6.0808", \
-                        "0.34969, 0.40862, 0.53751, 0.82213, 1.4626, 2.8809, 6.0617", \
-                        "0.32475, 0.39820, 0.55805, 0.88079, 1.5048, 2.8991, 6.0556");
+                    values ("0.39185, 0.44364, 0.56757, 0.85056, 1.4820, 2.8863, 6.0372", \
+                        "0.38903, 0.44118, 0.56563, 0.84900, 1.4806, 2.8849, 6.0359", \
+                        "0.38462, 0.43746, 0.56295, 0.84738, 1.4797, 2.8845, 6.0357", \
+                        "0.37894, 0.43256, 0.55967, 0.84633, 1.4804, 2.8862, 6.0379", \
+                        "0.37634, 0.42981, 0.55767, 0.84647, 1.4826, 2.8893, 6.0414", \
+                        "0.39256, 0.44906, 0.57522, 0.85935, 1.4944, 2.8993, 6.0483", \
+                        "0.36807, 0.43758, 0.59266, 0.91282, 1.5436, 2.9376, 6.0765");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10398, 0.13335, 0.21221, 0.42143, 0.98001, 2.4721, 6.4567", \
-                        "0.10391, 0.13337, 0.21219, 0.42140, 0.97994, 2.4721, 6.4568", \
-                        "0.10386, 0.13322, 0.21198, 0.42132, 0.98001, 2.4721, 6.4567", \
-                        "0.10380, 0.13340, 0.21209, 0.42139, 0.98002, 2.4721, 6.4567", \
-                        "0.10410, 0.13348, 0.21209, 0.42147, 0.97998, 2.4721, 6.4567", \
-                        "0.12134, 0.14576, 0.21600, 0.42141, 0.98011, 2.4722, 6.4568", \
-                        "0.18350, 0.21357, 0.28037, 0.44709, 0.98021, 2.4722, 6.4569");
+                    values ("0.12273, 0.15282, 0.23215, 0.44210, 1.0007, 2.4928, 6.4775", \
+                        "0.12282, 0.15282, 0.23220, 0.44206, 1.0007, 2.4928, 6.4775", \
+                        "0.12288, 0.15284, 0.23228, 0.44208, 1.0007, 2.4928, 6.4775", \
+                        "0.12292, 0.15285, 0.23231, 0.44204, 1.0007, 2.4928, 6.4774", \
+                        "0.12324, 0.15323, 0.23233, 0.44205, 1.0008, 2.4928, 6.4775", \
+                        "0.14069, 0.16571, 0.23646, 0.44203, 1.0009, 2.4929, 6.4774", \
+                        "0.21205, 0.23993, 0.30256, 0.46810, 1.0009, 2.4930, 6.4776");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31906, 0.37099, 0.49506, 0.77251, 1.3666, 2.6233, 5.3136", \
-                        "0.31927, 0.37125, 0.49521, 0.77262, 1.3666, 2.6233, 5.3135", \
-                        "0.31960, 0.37151, 0.49553, 0.77281, 1.3667, 2.6234, 5.3135", \
-                        "0.32027, 0.37183, 0.49564, 0.77275, 1.3668, 2.6233, 5.3136", \
-                        "0.31395, 0.36374, 0.48996, 0.76971, 1.3649, 2.6221, 5.3128", \
-                        "0.36288, 0.39765, 0.49360, 0.75076, 1.3507, 2.6143, 5.3076", \
-                        "0.42645, 0.47959, 0.59221, 0.81669, 1.3353, 2.5748, 5.2865");
+                    values ("0.34461, 0.39301, 0.51007, 0.77647, 1.3545, 2.5867, 5.2361", \
+                        "0.34479, 0.39334, 0.51025, 0.77650, 1.3546, 2.5867, 5.2362", \
+                        "0.34572, 0.39359, 0.51049, 0.77671, 1.3547, 2.5868, 5.2361", \
+                        "0.34664, 0.39460, 0.51105, 0.77705, 1.3549, 2.5870, 5.2363", \
+                        "0.34542, 0.39085, 0.50905, 0.77619, 1.3544, 2.5867, 5.2360", \
+                        "0.40286, 0.43242, 0.52218, 0.76810, 1.3476, 2.5830, 5.2337", \
+                        "0.46216, 0.51384, 0.62331, 0.83925, 1.3508, 2.5627, 5.2231");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.25315, 0.28198, 0.35563, 0.54347, 1.0348, 2.3414, 5.8283", \
-                        "0.25830, 0.28699, 0.36065, 0.54855, 1.0400, 2.3466, 5.8336", \
-                        "0.27078, 0.29923, 0.37229, 0.56039, 1.0526, 2.3596, 5.8468", \
-                        "0.30144, 0.32924, 0.40151, 0.58979, 1.0838, 2.3925, 5.8804", \
-                        "0.38076, 0.40835, 0.48014, 0.66809, 1.1632, 2.4742, 5.9636", \
-                        "0.56358, 0.59132, 0.66324, 0.85061, 1.3451, 2.6573, 6.1487", \
-                        "0.94288, 0.97301, 1.0491, 1.2435, 1.7458, 3.0636, 6.5595");
+                    values ("0.27003, 0.29783, 0.36998, 0.55617, 1.0466, 2.3527, 5.8395", \
+                        "0.27507, 0.30293, 0.37501, 0.56137, 1.0519, 2.3580, 5.8448", \
+                        "0.28715, 0.31477, 0.38666, 0.57337, 1.0646, 2.3711, 5.8581", \
+                        "0.31700, 0.34429, 0.41584, 0.60324, 1.0963, 2.4043, 5.8919", \
+                        "0.39608, 0.42326, 0.49459, 0.68196, 1.1763, 2.4864, 5.9753", \
+                        "0.57826, 0.60571, 0.67725, 0.86434, 1.3585, 2.6700, 6.1607", \
+                        "0.95764, 0.98700, 1.0627, 1.2568, 1.7589, 3.0764, 6.5717");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.39515, 0.44924, 0.57681, 0.86567, 1.5079, 2.9326, 6.1235", \
-                        "0.40029, 0.45448, 0.58218, 0.87122, 1.5135, 2.9383, 6.1293", \
-                        "0.41382, 0.46812, 0.59631, 0.88594, 1.5286, 2.9536, 6.1446", \
-                        "0.45144, 0.50618, 0.63553, 0.92676, 1.5706, 2.9960, 6.1871", \
-                        "0.55465, 0.60988, 0.74095, 1.0350, 1.6811, 3.1075, 6.2993", \
-                        "0.81563, 0.87095, 1.0029, 1.2998, 1.9500, 3.3794, 6.5719", \
-                        "1.4317, 1.4874, 1.6201, 1.9195, 2.5751, 4.0108, 7.2081");
+                    values ("0.42240, 0.47218, 0.59285, 0.87212, 1.5003, 2.9020, 6.0511", \
+                        "0.42760, 0.47748, 0.59828, 0.87773, 1.5060, 2.9078, 6.0569", \
+                        "0.44147, 0.49153, 0.61272, 0.89268, 1.5213, 2.9233, 6.0724", \
+                        "0.48018, 0.53070, 0.65290, 0.93421, 1.5638, 2.9662, 6.1155", \
+                        "0.58460, 0.63576, 0.75964, 1.0434, 1.6751, 3.0784, 6.2283", \
+                        "0.84638, 0.89784, 1.0228, 1.3092, 1.9446, 3.3507, 6.5013", \
+                        "1.4636, 1.5155, 1.6413, 1.9303, 2.5708, 3.9829, 7.1381");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11837, 0.14759, 0.22581, 0.43677, 1.0023, 2.5146, 6.5540", \
-                        "0.11854, 0.14735, 0.22590, 0.43676, 1.0024, 2.5147, 6.5541", \
-                        "0.11846, 0.14727, 0.22590, 0.43679, 1.0024, 2.5147, 6.5541", \
-                        "0.11843, 0.14732, 0.22593, 0.43669, 1.0024, 2.5147, 6.5541", \
-                        "0.11857, 0.14749, 0.22584, 0.43671, 1.0024, 2.5147, 6.5541", \
-                        "0.11959, 0.14843, 0.22602, 0.43690, 1.0024, 2.5148, 6.5542", \
-                        "0.12325, 0.15231, 0.22971, 0.43938, 1.0026, 2.5149, 6.5541");
+                    values ("0.13942, 0.16870, 0.24719, 0.45799, 1.0238, 2.5361, 6.5754", \
+                        "0.13911, 0.16859, 0.24708, 0.45814, 1.0238, 2.5361, 6.5755", \
+                        "0.13941, 0.16860, 0.24704, 0.45814, 1.0238, 2.5361, 6.5755", \
+                        "0.13931, 0.16856, 0.24723, 0.45804, 1.0238, 2.5361, 6.5755", \
+                        "0.13945, 0.16859, 0.24716, 0.45808, 1.0239, 2.5362, 6.5754", \
+                        "0.14079, 0.16937, 0.24741, 0.45834, 1.0238, 2.5362, 6.5756", \
+                        "0.14448, 0.17271, 0.25066, 0.46052, 1.0240, 2.5363, 6.5756");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31999, 0.37188, 0.49578, 0.77300, 1.3671, 2.6237, 5.3141", \
-                        "0.32013, 0.37204, 0.49597, 0.77309, 1.3671, 2.6238, 5.3138", \
-                        "0.31989, 0.37200, 0.49584, 0.77302, 1.3671, 2.6238, 5.3139", \
-                        "0.32023, 0.37208, 0.49600, 0.77310, 1.3671, 2.6237, 5.3140", \
-                        "0.32037, 0.37239, 0.49637, 0.77348, 1.3673, 2.6238, 5.3140", \
-                        "0.32144, 0.37318, 0.49723, 0.77403, 1.3676, 2.6239, 5.3140", \
-                        "0.32833, 0.37861, 0.50078, 0.77645, 1.3691, 2.6247, 5.3147");
+                    values ("0.34547, 0.39367, 0.51045, 0.77680, 1.3550, 2.5871, 5.2363", \
+                        "0.34537, 0.39351, 0.51051, 0.77687, 1.3550, 2.5872, 5.2366", \
+                        "0.34538, 0.39344, 0.51054, 0.77691, 1.3550, 2.5871, 5.2365", \
+                        "0.34555, 0.39368, 0.51080, 0.77705, 1.3551, 2.5873, 5.2366", \
+                        "0.34596, 0.39446, 0.51118, 0.77730, 1.3552, 2.5873, 5.2366", \
+                        "0.34707, 0.39526, 0.51222, 0.77806, 1.3556, 2.5874, 5.2366", \
+                        "0.35378, 0.40064, 0.51606, 0.78082, 1.3575, 2.5886, 5.2373");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019836, 0.021813, 0.026857, 0.039643, 0.073101, 0.16127, 0.38394", \
-                        "0.019873, 0.021835, 0.026874, 0.039671, 0.073143, 0.16132, 0.38403", \
-                        "0.020036, 0.021973, 0.026951, 0.039778, 0.073328, 0.16157, 0.38436", \
-                        "0.020721, 0.022588, 0.027502, 0.040375, 0.074133, 0.16257, 0.38557", \
-                        "0.023564, 0.025431, 0.030309, 0.043191, 0.077106, 0.16583, 0.38925", \
-                        "0.031204, 0.033093, 0.038033, 0.050904, 0.084805, 0.17379, 0.39814", \
-                        "0.047117, 0.049183, 0.054394, 0.067705, 0.10221, 0.19195, 0.41825");
+                    values ("0.021129, 0.023014, 0.027931, 0.040581, 0.073972, 0.16206, 0.38449", \
+                        "0.021149, 0.023039, 0.027951, 0.040619, 0.074024, 0.16211, 0.38458", \
+                        "0.021261, 0.023134, 0.028030, 0.040749, 0.074230, 0.16237, 0.38492", \
+                        "0.021867, 0.023707, 0.028585, 0.041397, 0.075086, 0.16341, 0.38615", \
+                        "0.024705, 0.026548, 0.031419, 0.044267, 0.078122, 0.16671, 0.38986", \
+                        "0.032311, 0.034210, 0.039129, 0.051989, 0.085864, 0.17474, 0.39880", \
+                        "0.048282, 0.050298, 0.055489, 0.068784, 0.10327, 0.19294, 0.41897");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0097404, 0.0087420, 0.0059900, -0.0015484, -0.021857, -0.076181, -0.22131", \
-                        "0.0096946, 0.0086946, 0.0059456, -0.0015924, -0.021895, -0.076221, -0.22135", \
-                        "0.0096246, 0.0086325, 0.0058833, -0.0016428, -0.021938, -0.076261, -0.22138", \
-                        "0.0095459, 0.0085453, 0.0058057, -0.0016920, -0.021965, -0.076273, -0.22139", \
-                        "0.0094774, 0.0084752, 0.0057398, -0.0017252, -0.021942, -0.076213, -0.22131", \
-                        "0.0096499, 0.0086249, 0.0058627, -0.0015979, -0.021768, -0.075997, -0.22104", \
-                        "0.010389, 0.0093413, 0.0065313, -0.00098464, -0.021157, -0.075322, -0.22034");
+                    values ("0.010395, 0.0093700, 0.0065895, -0.00097195, -0.021285, -0.075616, -0.22075", \
+                        "0.010349, 0.0093228, 0.0065431, -0.0010130, -0.021327, -0.075657, -0.22078", \
+                        "0.010283, 0.0092601, 0.0064817, -0.0010647, -0.021370, -0.075694, -0.22082", \
+                        "0.010191, 0.0091729, 0.0064100, -0.0011125, -0.021395, -0.075706, -0.22083", \
+                        "0.010123, 0.0091071, 0.0063499, -0.0011404, -0.021372, -0.075646, -0.22074", \
+                        "0.010273, 0.0092450, 0.0064700, -0.0010075, -0.021195, -0.075430, -0.22048", \
+                        "0.011001, 0.0099455, 0.0071346, -0.00039032, -0.020577, -0.074754, -0.21978");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17155, 0.19658, 0.26121, 0.42826, 0.86705, 2.0336, 5.1459", \
-                        "0.17677, 0.20173, 0.26620, 0.43329, 0.87233, 2.0391, 5.1515", \
-                        "0.18914, 0.21377, 0.27794, 0.44525, 0.88502, 2.0523, 5.1652", \
-                        "0.22014, 0.24437, 0.30815, 0.47563, 0.91643, 2.0848, 5.1983", \
-                        "0.28987, 0.31364, 0.37657, 0.54318, 0.98410, 2.1535, 5.2678", \
-                        "0.42784, 0.45199, 0.51565, 0.68301, 1.1247, 2.2955, 5.4112", \
-                        "0.70006, 0.72573, 0.79234, 0.96605, 1.4191, 2.6004, 5.7226");
+                    values ("0.18566, 0.21026, 0.27438, 0.44114, 0.87996, 2.0466, 5.1590", \
+                        "0.19085, 0.21537, 0.27934, 0.44618, 0.88523, 2.0520, 5.1646", \
+                        "0.20315, 0.22743, 0.29122, 0.45821, 0.89790, 2.0653, 5.1782", \
+                        "0.23425, 0.25826, 0.32172, 0.48885, 0.92940, 2.0978, 5.2114", \
+                        "0.30364, 0.32735, 0.39006, 0.55650, 0.99712, 2.1663, 5.2808", \
+                        "0.44115, 0.46532, 0.52897, 0.69615, 1.1377, 2.3083, 5.4240", \
+                        "0.71309, 0.73862, 0.80509, 0.97889, 1.4319, 2.6131, 5.7353");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.39515, 0.44924, 0.57681, 0.86567, 1.5079, 2.9326, 6.1235", \
-                        "0.40029, 0.45448, 0.58218, 0.87122, 1.5135, 2.9383, 6.1293", \
-                        "0.41382, 0.46812, 0.59631, 0.88594, 1.5286, 2.9536, 6.1446", \
-                        "0.45144, 0.50618, 0.63553, 0.92676, 1.5706, 2.9960, 6.1871", \
-                        "0.55465, 0.60988, 0.74095, 1.0350, 1.6811, 3.1075, 6.2993", \
-                        "0.81563, 0.87095, 1.0029, 1.2998, 1.9500, 3.3794, 6.5719", \
-                        "1.4317, 1.4874, 1.6201, 1.9195, 2.5751, 4.0108, 7.2081");
+                    values ("0.42240, 0.47218, 0.59285, 0.87212, 1.5003, 2.9020, 6.0511", \
+                        "0.42760, 0.47748, 0.59828, 0.87773, 1.5060, 2.9078, 6.0569", \
+                        "0.44147, 0.49153, 0.61272, 0.89268, 1.5213, 2.9233, 6.0724", \
+                        "0.48018, 0.53070, 0.65290, 0.93421, 1.5638, 2.9662, 6.1155", \
+                        "0.58460, 0.63576, 0.75964, 1.0434, 1.6751, 3.0784, 6.2283", \
+                        "0.84638, 0.89784, 1.0228, 1.3092, 1.9446, 3.3507, 6.5013", \
+                        "1.4636, 1.5155, 1.6413, 1.9303, 2.5708, 3.9829, 7.1381");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10545, 0.13451, 0.21258, 0.42145, 0.98000, 2.4721, 6.4567", \
-                        "0.10546, 0.13451, 0.21258, 0.42143, 0.98002, 2.4721, 6.4567", \
-                        "0.10509, 0.13452, 0.21257, 0.42145, 0.97998, 2.4720, 6.4567", \
-                        "0.10525, 0.13448, 0.21254, 0.42145, 0.98001, 2.4721, 6.4568", \
-                        "0.10546, 0.13444, 0.21237, 0.42133, 0.98004, 2.4721, 6.4568", \
-                        "0.10830, 0.13697, 0.21444, 0.42217, 0.98005, 2.4722, 6.4568", \
-                        "0.11170, 0.14014, 0.21773, 0.42621, 0.98254, 2.4722, 6.4568");
+                    values ("0.12572, 0.15488, 0.23298, 0.44211, 1.0007, 2.4928, 6.4775", \
+                        "0.12572, 0.15492, 0.23320, 0.44210, 1.0007, 2.4928, 6.4775", \
+                        "0.12571, 0.15508, 0.23324, 0.44215, 1.0007, 2.4929, 6.4774", \
+                        "0.12609, 0.15515, 0.23323, 0.44212, 1.0007, 2.4928, 6.4775", \
+                        "0.12575, 0.15487, 0.23318, 0.44218, 1.0007, 2.4929, 6.4775", \
+                        "0.12895, 0.15741, 0.23497, 0.44289, 1.0008, 2.4929, 6.4774", \
+                        "0.13207, 0.16045, 0.23826, 0.44699, 1.0033, 2.4930, 6.4775");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31999, 0.37188, 0.49578, 0.77300, 1.3671, 2.6237, 5.3141", \
-                        "0.32013, 0.37204, 0.49597, 0.77309, 1.3671, 2.6238, 5.3138", \
-                        "0.31989, 0.37200, 0.49584, 0.77302, 1.3671, 2.6238, 5.3139", \
-                        "0.32023, 0.37208, 0.49600, 0.77310, 1.3671, 2.6237, 5.3140", \
-                        "0.32037, 0.37239, 0.49637, 0.77348, 1.3673, 2.6238, 5.3140", \
-                        "0.32144, 0.37318, 0.49723, 0.77403, 1.3676, 2.6239, 5.3140", \
-                        "0.32833, 0.37861, 0.50078, 0.77645, 1.3691, 2.6247, 5.3147");
+                    values ("0.34547, 0.39367, 0.51045, 0.77680, 1.3550, 2.5871, 5.2363", \
+                        "0.34537, 0.39351, 0.51051, 0.77687, 1.3550, 2.5872, 5.2366", \
+                        "0.34538, 0.39344, 0.51054, 0.77691, 1.3550, 2.5871, 5.2365", \
+                        "0.34555, 0.39368, 0.51080, 0.77705, 1.3551, 2.5873, 5.2366", \
+                        "0.34596, 0.39446, 0.51118, 0.77730, 1.3552, 2.5873, 5.2366", \
+                        "0.34707, 0.39526, 0.51222, 0.77806, 1.3556, 2.5874, 5.2366", \
+                        "0.35378, 0.40064, 0.51606, 0.78082, 1.3575, 2.5886, 5.2373");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.25315, 0.28198, 0.35563, 0.54347, 1.0348, 2.3414, 5.8283", \
-                        "0.25830, 0.28699, 0.36065, 0.54855, 1.0400, 2.3466, 5.8336", \
-                        "0.27078, 0.29923, 0.37229, 0.56039, 1.0526, 2.3596, 5.8468", \
-                        "0.30144, 0.32924, 0.40151, 0.58979, 1.0838, 2.3925, 5.8804", \
-                        "0.38076, 0.40835, 0.48014, 0.66809, 1.1632, 2.4742, 5.9636", \
-                        "0.56358, 0.59132, 0.66324, 0.85061, 1.3451, 2.6573, 6.1487", \
-                        "0.94288, 0.97301, 1.0491, 1.2435, 1.7458, 3.0636, 6.5595");
+                    values ("0.27003, 0.29783, 0.36998, 0.55617, 1.0466, 2.3527, 5.8395", \
+                        "0.27507, 0.30293, 0.37501, 0.56137, 1.0519, 2.3580, 5.8448", \
+                        "0.28715, 0.31477, 0.38666, 0.57337, 1.0646, 2.3711, 5.8581", \
+                        "0.31700, 0.34429, 0.41584, 0.60324, 1.0963, 2.4043, 5.8919", \
+                        "0.39608, 0.42326, 0.49459, 0.68196, 1.1763, 2.4864, 5.9753", \
+                        "0.57826, 0.60571, 0.67725, 0.86434, 1.3585, 2.6700, 6.1607", \
+                        "0.95764, 0.98700, 1.0627, 1.2568, 1.7589, 3.0764, 6.5717");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.38356, 0.43732, 0.56456, 0.85361, 1.4966, 2.9222, 6.1137", \
-                        "0.38932, 0.44319, 0.57050, 0.85954, 1.5025, 2.9281, 6.1197", \
-                        "0.40375, 0.45786, 0.58569, 0.87515, 1.5183, 2.9440, 6.1355", \
-                        "0.44257, 0.49731, 0.62653, 0.91763, 1.5615, 2.9875, 6.1792", \
-                        "0.54753, 0.60273, 0.73365, 1.0275, 1.6735, 3.1002, 6.2923", \
-                        "0.81006, 0.86525, 0.99691, 1.2936, 1.9434, 3.3725, 6.5652", \
-                        "1.4269, 1.4824, 1.6149, 1.9141, 2.5693, 4.0046, 7.2015");
+                    values ("0.40932, 0.45898, 0.57964, 0.85950, 1.4889, 2.8919, 6.0420", \
+                        "0.41529, 0.46499, 0.58569, 0.86550, 1.4948, 2.8979, 6.0480", \
+                        "0.43018, 0.48015, 0.60117, 0.88127, 1.5107, 2.9137, 6.0638", \
+                        "0.47004, 0.52061, 0.64284, 0.92410, 1.5541, 2.9574, 6.1075", \
+                        "0.57625, 0.62748, 0.75120, 1.0349, 1.6664, 3.0703, 6.2207", \
+                        "0.83982, 0.89119, 1.0159, 1.3021, 1.9370, 3.3429, 6.4938", \
+                        "1.4580, 1.5098, 1.6355, 1.9241, 2.5642, 3.9758, 7.1306");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11837, 0.14759, 0.22581, 0.43677, 1.0023, 2.5146, 6.5540", \
-                        "0.11854, 0.14735, 0.22590, 0.43676, 1.0024, 2.5147, 6.5541", \
-                        "0.11846, 0.14727, 0.22590, 0.43679, 1.0024, 2.5147, 6.5541", \
-                        "0.11843, 0.14732, 0.22593, 0.43669, 1.0024, 2.5147, 6.5541", \
-                        "0.11857, 0.14749, 0.22584, 0.43671, 1.0024, 2.5147, 6.5541", \
-                        "0.11959, 0.14843, 0.22602, 0.43690, 1.0024, 2.5148, 6.5542", \
-                        "0.12325, 0.15231, 0.22971, 0.43938, 1.0026, 2.5149, 6.5541");
+                    values ("0.13942, 0.16870, 0.24719, 0.45799, 1.0238, 2.5361, 6.5754", \
+                        "0.13911, 0.16859, 0.24708, 0.45814, 1.0238, 2.5361, 6.5755", \
+                        "0.13941, 0.16860, 0.24704, 0.45814, 1.0238, 2.5361, 6.5755", \
+                        "0.13931, 0.16856, 0.24723, 0.45804, 1.0238, 2.5361, 6.5755", \
+                        "0.13945, 0.16859, 0.24716, 0.45808, 1.0239, 2.5362, 6.5754", \
+                        "0.14079, 0.16937, 0.24741, 0.45834, 1.0238, 2.5362, 6.5756", \
+                        "0.14448, 0.17271, 0.25066, 0.46052, 1.0240, 2.5363, 6.5756");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31811, 0.37032, 0.49456, 0.77196, 1.3662, 2.6229, 5.3134", \
-                        "0.31835, 0.37044, 0.49454, 0.77191, 1.3661, 2.6229, 5.3134", \
-                        "0.31811, 0.37043, 0.49441, 0.77190, 1.3661, 2.6229, 5.3135", \
-                        "0.31839, 0.37055, 0.49450, 0.77191, 1.3662, 2.6229, 5.3132", \
-                        "0.31846, 0.37061, 0.49474, 0.77220, 1.3662, 2.6229, 5.3133", \
-                        "0.31914, 0.37138, 0.49557, 0.77268, 1.3665, 2.6231, 5.3132", \
-                        "0.32658, 0.37690, 0.49907, 0.77501, 1.3680, 2.6239, 5.3137");
+                    values ("0.34378, 0.39231, 0.50929, 0.77597, 1.3542, 2.5865, 5.2358", \
+                        "0.34366, 0.39208, 0.50945, 0.77597, 1.3542, 2.5865, 5.2360", \
+                        "0.34381, 0.39201, 0.50929, 0.77595, 1.3542, 2.5864, 5.2358", \
+                        "0.34409, 0.39214, 0.50953, 0.77595, 1.3542, 2.5864, 5.2360", \
+                        "0.34415, 0.39258, 0.50966, 0.77610, 1.3542, 2.5865, 5.2358", \
+                        "0.34499, 0.39326, 0.51054, 0.77671, 1.3547, 2.5867, 5.2361", \
+                        "0.35179, 0.39899, 0.51448, 0.77951, 1.3564, 2.5877, 5.2365");
                 }
             }
         }

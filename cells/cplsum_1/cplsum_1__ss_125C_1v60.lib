@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0077645;
-            rise_capacitance : 0.0047042;
-            fall_capacitance : 0.010825;
+            capacitance : 0.0082150;
+            rise_capacitance : 0.0051923;
+            fall_capacitance : 0.011238;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.00099355;
-            rise_capacitance : 0.00099304;
-            fall_capacitance : 0.00099406;
+            capacitance : 0.0010153;
+            rise_capacitance : 0.0010149;
+            fall_capacitance : 0.0010157;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057808;
-            rise_capacitance : 0.00057905;
-            fall_capacitance : 0.00057710;
+            capacitance : 0.00057236;
+            rise_capacitance : 0.00057298;
+            fall_capacitance : 0.00057174;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.043535;
+            max_capacitance : 0.042934;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31602, 0.34802, 0.42890, 0.62869, 1.1270, 2.4250, 5.8766", \
-                        "0.32058, 0.35252, 0.43334, 0.63324, 1.1316, 2.4297, 5.8811", \
-                        "0.33167, 0.36352, 0.44426, 0.64393, 1.1426, 2.4408, 5.8923", \
-                        "0.35727, 0.38890, 0.46871, 0.66710, 1.1664, 2.4661, 5.9183", \
-                        "0.42063, 0.45129, 0.52917, 0.72551, 1.2261, 2.5295, 5.9840", \
-                        "0.58237, 0.61345, 0.69138, 0.88650, 1.3872, 2.6951, 6.1543", \
-                        "0.96294, 1.0004, 1.0873, 1.2680, 1.7719, 3.0882, 6.5562");
+                    values ("0.33741, 0.36850, 0.44800, 0.64539, 1.1402, 2.4354, 5.8854", \
+                        "0.34193, 0.37306, 0.45260, 0.65026, 1.1453, 2.4404, 5.8902", \
+                        "0.35304, 0.38404, 0.46344, 0.66119, 1.1569, 2.4521, 5.9017", \
+                        "0.37818, 0.40883, 0.48704, 0.68379, 1.1811, 2.4781, 5.9281", \
+                        "0.43845, 0.46815, 0.54467, 0.73969, 1.2396, 2.5417, 5.9941", \
+                        "0.59888, 0.62886, 0.70527, 0.89906, 1.3992, 2.7070, 6.1648", \
+                        "0.98772, 1.0230, 1.1061, 1.2817, 1.7836, 3.0994, 6.5673");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.36848, 0.40698, 0.49770, 0.70144, 1.1525, 2.1517, 4.3708", \
-                        "0.37324, 0.41175, 0.50256, 0.70630, 1.1573, 2.1565, 4.3755", \
-                        "0.38536, 0.42393, 0.51478, 0.71859, 1.1696, 2.1687, 4.3876", \
-                        "0.41555, 0.45398, 0.54486, 0.74902, 1.2002, 2.1993, 4.4183", \
-                        "0.48703, 0.52530, 0.61623, 0.82115, 1.2732, 2.2728, 4.4919", \
-                        "0.62635, 0.66460, 0.75621, 0.96319, 1.4183, 2.4201, 4.6414", \
-                        "0.84578, 0.88386, 0.97669, 1.1917, 1.6622, 2.6762, 4.9081");
+                    values ("0.39328, 0.42864, 0.51360, 0.70915, 1.1503, 2.1365, 4.3342", \
+                        "0.39807, 0.43350, 0.51854, 0.71410, 1.1552, 2.1413, 4.3389", \
+                        "0.41038, 0.44591, 0.53115, 0.72680, 1.1678, 2.1536, 4.3512", \
+                        "0.44070, 0.47628, 0.56182, 0.75793, 1.1989, 2.1846, 4.3823", \
+                        "0.51175, 0.54737, 0.63338, 0.83074, 1.2726, 2.2584, 4.4560", \
+                        "0.64891, 0.68456, 0.77145, 0.97117, 1.4161, 2.4034, 4.6021", \
+                        "0.87116, 0.90646, 0.99365, 1.1987, 1.6559, 2.6530, 4.8597");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12256, 0.14873, 0.21913, 0.40856, 0.91808, 2.2819, 5.9257", \
-                        "0.12239, 0.14876, 0.21910, 0.40865, 0.91811, 2.2819, 5.9257", \
-                        "0.12242, 0.14882, 0.21929, 0.40868, 0.91798, 2.2820, 5.9257", \
-                        "0.12254, 0.14895, 0.21930, 0.40872, 0.91813, 2.2820, 5.9257", \
-                        "0.12270, 0.14901, 0.21934, 0.40860, 0.91819, 2.2820, 5.9257", \
-                        "0.12502, 0.15041, 0.21945, 0.40872, 0.91818, 2.2819, 5.9257", \
-                        "0.15691, 0.18481, 0.25089, 0.41355, 0.91840, 2.2820, 5.9259");
+                    values ("0.14158, 0.16785, 0.23808, 0.42786, 0.93731, 2.3013, 5.9451", \
+                        "0.14156, 0.16765, 0.23828, 0.42787, 0.93741, 2.3012, 5.9449", \
+                        "0.14174, 0.16758, 0.23823, 0.42771, 0.93732, 2.3012, 5.9450", \
+                        "0.14155, 0.16763, 0.23807, 0.42782, 0.93739, 2.3013, 5.9451", \
+                        "0.14177, 0.16796, 0.23809, 0.42795, 0.93736, 2.3013, 5.9450", \
+                        "0.14299, 0.16922, 0.23878, 0.42779, 0.93750, 2.3013, 5.9449", \
+                        "0.17794, 0.20446, 0.26793, 0.43179, 0.93760, 2.3014, 5.9452");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20309, 0.23466, 0.31058, 0.48109, 0.84757, 1.6300, 3.3495", \
-                        "0.20334, 0.23494, 0.31072, 0.48120, 0.84767, 1.6300, 3.3496", \
-                        "0.20423, 0.23551, 0.31115, 0.48142, 0.84781, 1.6301, 3.3493", \
-                        "0.20524, 0.23638, 0.31156, 0.48160, 0.84788, 1.6301, 3.3497", \
-                        "0.21152, 0.23679, 0.31011, 0.48055, 0.84707, 1.6295, 3.3494", \
-                        "0.24517, 0.27453, 0.33628, 0.48191, 0.84796, 1.6300, 3.3497", \
-                        "0.29351, 0.32470, 0.39568, 0.54296, 0.86707, 1.6398, 3.3549");
+                    values ("0.21984, 0.24937, 0.32149, 0.48632, 0.84515, 1.6170, 3.3208", \
+                        "0.22013, 0.24966, 0.32166, 0.48641, 0.84519, 1.6171, 3.3207", \
+                        "0.22110, 0.25046, 0.32216, 0.48675, 0.84542, 1.6171, 3.3209", \
+                        "0.22302, 0.25186, 0.32319, 0.48732, 0.84578, 1.6174, 3.3211", \
+                        "0.23462, 0.25731, 0.32217, 0.48644, 0.84538, 1.6172, 3.3210", \
+                        "0.26851, 0.29757, 0.35658, 0.49511, 0.84505, 1.6169, 3.3207", \
+                        "0.31136, 0.34258, 0.41330, 0.55752, 0.87862, 1.6251, 3.3250");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023950, 0.026648, 0.033578, 0.050517, 0.092299, 0.19986, 0.47544", \
-                        "0.023823, 0.026535, 0.033439, 0.050415, 0.092212, 0.19977, 0.47549", \
-                        "0.023696, 0.026410, 0.033287, 0.050229, 0.092057, 0.19967, 0.47539", \
-                        "0.024460, 0.026503, 0.033295, 0.050116, 0.092016, 0.19980, 0.47576", \
-                        "0.028312, 0.030333, 0.035575, 0.051546, 0.093621, 0.20187, 0.47839", \
-                        "0.037725, 0.040036, 0.045739, 0.059839, 0.10105, 0.20993, 0.48757", \
-                        "0.056980, 0.059880, 0.066996, 0.083590, 0.12186, 0.23084, 0.51072");
+                    values ("0.025719, 0.028344, 0.035133, 0.051876, 0.093310, 0.20051, 0.47589", \
+                        "0.025610, 0.028238, 0.035055, 0.051806, 0.093262, 0.20045, 0.47574", \
+                        "0.025465, 0.028108, 0.034882, 0.051635, 0.093163, 0.20037, 0.47576", \
+                        "0.025622, 0.028109, 0.034761, 0.051415, 0.093117, 0.20057, 0.47613", \
+                        "0.029572, 0.031551, 0.036755, 0.052534, 0.094549, 0.20262, 0.47874", \
+                        "0.039212, 0.041449, 0.047067, 0.061085, 0.10180, 0.21063, 0.48795", \
+                        "0.059346, 0.062133, 0.069038, 0.085323, 0.12333, 0.23149, 0.51119");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017890, 0.016950, 0.014294, 0.0068866, -0.013347, -0.067547, -0.21263", \
-                        "0.017799, 0.016846, 0.014142, 0.0067552, -0.013494, -0.067714, -0.21275", \
-                        "0.017598, 0.016637, 0.013973, 0.0065626, -0.013642, -0.067905, -0.21293", \
-                        "0.017386, 0.016408, 0.013742, 0.0063397, -0.013858, -0.068096, -0.21315", \
-                        "0.017206, 0.016231, 0.013543, 0.0061507, -0.014026, -0.068255, -0.21327", \
-                        "0.017246, 0.016243, 0.013534, 0.0061359, -0.014000, -0.068204, -0.21321", \
-                        "0.017739, 0.016723, 0.013986, 0.0065763, -0.013527, -0.067684, -0.21269");
+                    values ("0.019444, 0.018370, 0.015636, 0.0081565, -0.012187, -0.066461, -0.21160", \
+                        "0.019251, 0.018262, 0.015553, 0.0080176, -0.012254, -0.066581, -0.21165", \
+                        "0.019059, 0.018076, 0.015364, 0.0078575, -0.012436, -0.066750, -0.21182", \
+                        "0.018847, 0.017865, 0.015157, 0.0076704, -0.012625, -0.066930, -0.21201", \
+                        "0.018670, 0.017683, 0.014967, 0.0075109, -0.012755, -0.067052, -0.21213", \
+                        "0.018656, 0.017659, 0.014933, 0.0075047, -0.012695, -0.066980, -0.21204", \
+                        "0.019111, 0.018096, 0.015352, 0.0079263, -0.012209, -0.066427, -0.21151");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31602, 0.34802, 0.42890, 0.62869, 1.1270, 2.4250, 5.8766", \
-                        "0.32058, 0.35252, 0.43334, 0.63324, 1.1316, 2.4297, 5.8811", \
-                        "0.33167, 0.36352, 0.44426, 0.64393, 1.1426, 2.4408, 5.8923", \
-                        "0.35727, 0.38890, 0.46871, 0.66710, 1.1664, 2.4661, 5.9183", \
-                        "0.42063, 0.45129, 0.52917, 0.72551, 1.2261, 2.5295, 5.9840", \
-                        "0.58237, 0.61345, 0.69138, 0.88650, 1.3872, 2.6951, 6.1543", \
-                        "0.93056, 0.96564, 1.0518, 1.2600, 1.7719, 3.0882, 6.5562");
+                    values ("0.33741, 0.36850, 0.44800, 0.64539, 1.1402, 2.4354, 5.8854", \
+                        "0.34193, 0.37306, 0.45260, 0.65026, 1.1453, 2.4404, 5.8902", \
+                        "0.35304, 0.38404, 0.46344, 0.66119, 1.1569, 2.4521, 5.9017", \
+                        "0.37818, 0.40883, 0.48704, 0.68379, 1.1811, 2.4781, 5.9281", \
+                        "0.43845, 0.46815, 0.54467, 0.73969, 1.2396, 2.5417, 5.9941", \
+                        "0.59888, 0.62886, 0.70527, 0.89906, 1.3992, 2.7070, 6.1648", \
+                        "0.95125, 0.98471, 1.0685, 1.2737, 1.7836, 3.0994, 6.5673");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.36848, 0.40698, 0.49770, 0.70144, 1.1525, 2.1517, 4.3708", \
-                        "0.37324, 0.41175, 0.50256, 0.70630, 1.1573, 2.1565, 4.3755", \
-                        "0.38536, 0.42393, 0.51478, 0.71859, 1.1696, 2.1687, 4.3876", \
-                        "0.41555, 0.45398, 0.54486, 0.74902, 1.2002, 2.1993, 4.4183", \
-                        "0.48703, 0.52530, 0.61623, 0.82115, 1.2732, 2.2728, 4.4919", \
-                        "0.62635, 0.66460, 0.75621, 0.96319, 1.4183, 2.4201, 4.6414", \
-                        "0.84578, 0.88386, 0.97669, 1.1917, 1.6622, 2.6762, 4.9081");
+                    values ("0.39328, 0.42864, 0.51360, 0.70915, 1.1503, 2.1365, 4.3342", \
+                        "0.39807, 0.43350, 0.51854, 0.71410, 1.1552, 2.1413, 4.3389", \
+                        "0.41038, 0.44591, 0.53115, 0.72680, 1.1678, 2.1536, 4.3512", \
+                        "0.44070, 0.47628, 0.56182, 0.75793, 1.1989, 2.1846, 4.3823", \
+                        "0.51175, 0.54737, 0.63338, 0.83074, 1.2726, 2.2584, 4.4560", \
+                        "0.64891, 0.68456, 0.77145, 0.97117, 1.4161, 2.4034, 4.6021", \
+                        "0.87116, 0.90646, 0.99365, 1.1987, 1.6559, 2.6530, 4.8597");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12256, 0.14873, 0.21913, 0.40856, 0.91808, 2.2819, 5.9257", \
-                        "0.12239, 0.14876, 0.21910, 0.40865, 0.91811, 2.2819, 5.9257", \
-                        "0.12242, 0.14882, 0.21929, 0.40868, 0.91798, 2.2820, 5.9257", \
-                        "0.12254, 0.14895, 0.21930, 0.40872, 0.91813, 2.2820, 5.9257", \
-                        "0.12270, 0.14901, 0.21934, 0.40860, 0.91819, 2.2820, 5.9257", \
-                        "0.12502, 0.15041, 0.21945, 0.40872, 0.91818, 2.2819, 5.9257", \
-                        "0.13312, 0.15908, 0.22754, 0.41355, 0.91840, 2.2820, 5.9259");
+                    values ("0.14158, 0.16785, 0.23808, 0.42786, 0.93731, 2.3013, 5.9451", \
+                        "0.14156, 0.16765, 0.23828, 0.42787, 0.93741, 2.3012, 5.9449", \
+                        "0.14174, 0.16758, 0.23823, 0.42771, 0.93732, 2.3012, 5.9450", \
+                        "0.14155, 0.16763, 0.23807, 0.42782, 0.93739, 2.3013, 5.9451", \
+                        "0.14177, 0.16796, 0.23809, 0.42795, 0.93736, 2.3013, 5.9450", \
+                        "0.14299, 0.16922, 0.23878, 0.42779, 0.93750, 2.3013, 5.9449", \
+                        "0.15183, 0.17685, 0.24542, 0.43179, 0.93760, 2.3014, 5.9452");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20284, 0.23432, 0.31005, 0.48050, 0.84707, 1.6296, 3.3494", \
-                        "0.20281, 0.23438, 0.31006, 0.48051, 0.84708, 1.6296, 3.3493", \
-                        "0.20284, 0.23428, 0.31006, 0.48050, 0.84708, 1.6296, 3.3491", \
-                        "0.20284, 0.23433, 0.31002, 0.48046, 0.84707, 1.6296, 3.3494", \
-                        "0.20279, 0.23433, 0.31011, 0.48055, 0.84707, 1.6295, 3.3494", \
-                        "0.20638, 0.23760, 0.31221, 0.48191, 0.84796, 1.6300, 3.3497", \
-                        "0.20928, 0.24091, 0.31890, 0.49717, 0.86707, 1.6398, 3.3549");
+                    values ("0.21853, 0.24810, 0.32031, 0.48537, 0.84453, 1.6167, 3.3204", \
+                        "0.21854, 0.24809, 0.32024, 0.48532, 0.84452, 1.6167, 3.3204", \
+                        "0.21849, 0.24806, 0.32027, 0.48531, 0.84447, 1.6167, 3.3202", \
+                        "0.21848, 0.24804, 0.32025, 0.48524, 0.84446, 1.6166, 3.3206", \
+                        "0.21843, 0.24805, 0.32028, 0.48531, 0.84436, 1.6165, 3.3205", \
+                        "0.22083, 0.25041, 0.32177, 0.48628, 0.84505, 1.6169, 3.3207", \
+                        "0.22234, 0.25210, 0.32546, 0.49617, 0.85921, 1.6251, 3.3250");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15765, 0.18052, 0.23932, 0.38971, 0.78196, 1.8225, 4.5976", \
-                        "0.16405, 0.18676, 0.24526, 0.39557, 0.78805, 1.8288, 4.6040", \
-                        "0.17927, 0.20171, 0.25982, 0.40989, 0.80271, 1.8439, 4.6195", \
-                        "0.21613, 0.23816, 0.29572, 0.44569, 0.83906, 1.8811, 4.6572", \
-                        "0.30839, 0.33021, 0.38730, 0.53684, 0.93060, 1.9736, 4.7506", \
-                        "0.52441, 0.54883, 0.60759, 0.75838, 1.1528, 2.1968, 4.9749", \
-                        "0.96294, 1.0004, 1.0873, 1.2680, 1.6716, 2.7199, 5.5003");
+                    values ("0.16615, 0.18897, 0.24835, 0.40035, 0.79437, 1.8359, 4.6115", \
+                        "0.17220, 0.19477, 0.25367, 0.40550, 0.79991, 1.8419, 4.6177", \
+                        "0.18731, 0.20952, 0.26770, 0.41887, 0.81362, 1.8564, 4.6328", \
+                        "0.22487, 0.24661, 0.30394, 0.45412, 0.84884, 1.8927, 4.6700", \
+                        "0.31825, 0.33971, 0.39642, 0.54562, 0.93968, 1.9840, 4.7626", \
+                        "0.53740, 0.56042, 0.61838, 0.76846, 1.1624, 2.2066, 4.9859", \
+                        "0.98772, 1.0230, 1.1061, 1.2817, 1.6836, 2.7305, 5.5107");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26762, 0.30548, 0.39549, 0.59959, 1.0526, 2.0542, 4.2752", \
-                        "0.26316, 0.30128, 0.39166, 0.59619, 1.0494, 2.0511, 4.2727", \
-                        "0.25515, 0.29379, 0.38499, 0.59033, 1.0442, 2.0464, 4.2677", \
-                        "0.24516, 0.28410, 0.37617, 0.58280, 1.0376, 2.0403, 4.2618", \
-                        "0.24356, 0.28036, 0.37054, 0.57653, 1.0311, 2.0328, 4.2535", \
-                        "0.24593, 0.28871, 0.38529, 0.58765, 1.0345, 2.0311, 4.2456", \
-                        "0.21237, 0.26440, 0.37756, 0.61241, 1.0838, 2.0613, 4.2618");
+                    values ("0.28996, 0.32599, 0.41272, 0.61181, 1.0571, 2.0463, 4.2464", \
+                        "0.28656, 0.32282, 0.40990, 0.60936, 1.0550, 2.0443, 4.2443", \
+                        "0.28090, 0.31757, 0.40536, 0.60569, 1.0520, 2.0417, 4.2422", \
+                        "0.27427, 0.31129, 0.40003, 0.60188, 1.0496, 2.0404, 4.2417", \
+                        "0.27329, 0.30941, 0.39765, 0.60026, 1.0494, 2.0414, 4.2431", \
+                        "0.27382, 0.31517, 0.41030, 0.61291, 1.0591, 2.0502, 4.2503", \
+                        "0.23981, 0.28959, 0.39965, 0.63222, 1.1054, 2.0888, 4.2842");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.098602, 0.12451, 0.19308, 0.37738, 0.86982, 2.1857, 5.6998", \
-                        "0.098606, 0.12430, 0.19329, 0.37733, 0.86978, 2.1857, 5.6997", \
-                        "0.098559, 0.12456, 0.19320, 0.37737, 0.86984, 2.1857, 5.6997", \
-                        "0.098668, 0.12434, 0.19330, 0.37739, 0.86985, 2.1857, 5.6997", \
-                        "0.099185, 0.12467, 0.19336, 0.37742, 0.86990, 2.1857, 5.6998", \
-                        "0.11405, 0.13585, 0.19775, 0.37730, 0.86994, 2.1857, 5.6997", \
-                        "0.15691, 0.18481, 0.25089, 0.40513, 0.87012, 2.1858, 5.6998");
+                    values ("0.11587, 0.14173, 0.21099, 0.39547, 0.88799, 2.2037, 5.7179", \
+                        "0.11597, 0.14168, 0.21097, 0.39542, 0.88787, 2.2038, 5.7179", \
+                        "0.11607, 0.14179, 0.21099, 0.39537, 0.88796, 2.2038, 5.7180", \
+                        "0.11614, 0.14221, 0.21117, 0.39539, 0.88800, 2.2038, 5.7179", \
+                        "0.11652, 0.14220, 0.21137, 0.39546, 0.88798, 2.2039, 5.7179", \
+                        "0.13115, 0.15279, 0.21537, 0.39561, 0.88811, 2.2039, 5.7178", \
+                        "0.17794, 0.20446, 0.26793, 0.42195, 0.88809, 2.2038, 5.7179");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20309, 0.23466, 0.31058, 0.48109, 0.84757, 1.6300, 3.3495", \
-                        "0.20334, 0.23494, 0.31072, 0.48120, 0.84767, 1.6300, 3.3496", \
-                        "0.20423, 0.23551, 0.31115, 0.48142, 0.84781, 1.6301, 3.3493", \
-                        "0.20524, 0.23638, 0.31156, 0.48160, 0.84788, 1.6301, 3.3497", \
-                        "0.21152, 0.23679, 0.30645, 0.47802, 0.84596, 1.6290, 3.3489", \
-                        "0.24517, 0.27453, 0.33628, 0.47958, 0.83235, 1.6220, 3.3446", \
-                        "0.29351, 0.32470, 0.39568, 0.54296, 0.86641, 1.5991, 3.3287");
+                    values ("0.21984, 0.24937, 0.32149, 0.48632, 0.84515, 1.6170, 3.3208", \
+                        "0.22013, 0.24966, 0.32166, 0.48641, 0.84519, 1.6171, 3.3207", \
+                        "0.22110, 0.25046, 0.32216, 0.48675, 0.84542, 1.6171, 3.3209", \
+                        "0.22302, 0.25186, 0.32319, 0.48732, 0.84578, 1.6174, 3.3211", \
+                        "0.23462, 0.25731, 0.32217, 0.48644, 0.84538, 1.6172, 3.3210", \
+                        "0.26851, 0.29757, 0.35658, 0.49511, 0.83915, 1.6143, 3.3190", \
+                        "0.31136, 0.34258, 0.41330, 0.55752, 0.87862, 1.6061, 3.3125");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28218, 0.31369, 0.39265, 0.58663, 1.0785, 2.3737, 5.8243", \
-                        "0.28704, 0.31849, 0.39744, 0.59145, 1.0835, 2.3786, 5.8292", \
-                        "0.29953, 0.33079, 0.40936, 0.60327, 1.0957, 2.3913, 5.8420", \
-                        "0.33221, 0.36294, 0.44027, 0.63359, 1.1274, 2.4245, 5.8760", \
-                        "0.41853, 0.44844, 0.52439, 0.71653, 1.2117, 2.5119, 5.9655", \
-                        "0.63021, 0.66025, 0.73603, 0.92751, 1.4224, 2.7248, 6.1814", \
-                        "1.0937, 1.1269, 1.2088, 1.4087, 1.9104, 3.2169, 6.6779");
+                    values ("0.30119, 0.33147, 0.40796, 0.59899, 1.0890, 2.3834, 5.8337", \
+                        "0.30607, 0.33628, 0.41280, 0.60388, 1.0940, 2.3884, 5.8387", \
+                        "0.31838, 0.34838, 0.42471, 0.61584, 1.1064, 2.4011, 5.8516", \
+                        "0.35043, 0.38001, 0.45546, 0.64660, 1.1386, 2.4347, 5.8858", \
+                        "0.43594, 0.46499, 0.53959, 0.73022, 1.2240, 2.5228, 5.9756", \
+                        "0.64759, 0.67668, 0.75132, 0.94163, 1.4355, 2.7366, 6.1922", \
+                        "1.1124, 1.1444, 1.2248, 1.4231, 1.9238, 3.2294, 6.6894");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.29121, 0.32879, 0.41812, 0.62103, 1.0724, 2.0724, 4.2921", \
-                        "0.29635, 0.33394, 0.42335, 0.62636, 1.0778, 2.0777, 4.2977", \
-                        "0.30985, 0.34750, 0.43714, 0.64043, 1.0921, 2.0922, 4.3119", \
-                        "0.34740, 0.38527, 0.47550, 0.67981, 1.1322, 2.1326, 4.3526", \
-                        "0.44942, 0.48747, 0.57852, 0.78465, 1.2390, 2.2403, 4.4605", \
-                        "0.70290, 0.74057, 0.83146, 1.0390, 1.4966, 2.5012, 4.7230", \
-                        "1.2948, 1.3321, 1.4224, 1.6300, 2.0907, 3.1013, 5.3298");
+                    values ("0.31157, 0.34653, 0.43152, 0.62844, 1.0717, 2.0592, 4.2583", \
+                        "0.31671, 0.35170, 0.43677, 0.63379, 1.0771, 2.0647, 4.2632", \
+                        "0.33038, 0.36544, 0.45071, 0.64803, 1.0916, 2.0794, 4.2778", \
+                        "0.36852, 0.40384, 0.48963, 0.68789, 1.1320, 2.1201, 4.3188", \
+                        "0.47119, 0.50681, 0.59349, 0.79330, 1.2393, 2.2282, 4.4277", \
+                        "0.72490, 0.76036, 0.84724, 1.0486, 1.4976, 2.4894, 4.6907", \
+                        "1.3166, 1.3519, 1.4387, 1.6405, 2.0928, 3.0907, 5.2970");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12235, 0.14873, 0.21933, 0.40850, 0.91808, 2.2819, 5.9257", \
-                        "0.12238, 0.14889, 0.21934, 0.40861, 0.91811, 2.2819, 5.9257", \
-                        "0.12255, 0.14882, 0.21936, 0.40858, 0.91814, 2.2820, 5.9257", \
-                        "0.12272, 0.14882, 0.21919, 0.40860, 0.91814, 2.2818, 5.9257", \
-                        "0.12269, 0.14904, 0.21930, 0.40879, 0.91819, 2.2820, 5.9258", \
-                        "0.12289, 0.14916, 0.21933, 0.40883, 0.91821, 2.2819, 5.9258", \
-                        "0.12816, 0.15383, 0.22284, 0.40979, 0.91832, 2.2820, 5.9257");
+                    values ("0.14133, 0.16779, 0.23815, 0.42771, 0.93733, 2.3012, 5.9450", \
+                        "0.14157, 0.16769, 0.23814, 0.42782, 0.93738, 2.3012, 5.9450", \
+                        "0.14174, 0.16781, 0.23828, 0.42774, 0.93742, 2.3012, 5.9450", \
+                        "0.14119, 0.16774, 0.23809, 0.42778, 0.93744, 2.3013, 5.9451", \
+                        "0.14183, 0.16799, 0.23848, 0.42796, 0.93747, 2.3013, 5.9450", \
+                        "0.14205, 0.16834, 0.23838, 0.42812, 0.93753, 2.3014, 5.9450", \
+                        "0.14671, 0.17200, 0.24193, 0.42902, 0.93754, 2.3014, 5.9452");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20326, 0.23482, 0.31055, 0.48101, 0.84749, 1.6299, 3.3495", \
-                        "0.20329, 0.23480, 0.31055, 0.48102, 0.84753, 1.6300, 3.3495", \
-                        "0.20334, 0.23481, 0.31057, 0.48102, 0.84751, 1.6300, 3.3491", \
-                        "0.20353, 0.23508, 0.31079, 0.48120, 0.84760, 1.6299, 3.3495", \
-                        "0.20417, 0.23570, 0.31133, 0.48155, 0.84782, 1.6300, 3.3497", \
-                        "0.20663, 0.23793, 0.31319, 0.48291, 0.84869, 1.6306, 3.3499", \
-                        "0.24249, 0.26592, 0.32938, 0.49049, 0.85286, 1.6331, 3.3514");
+                    values ("0.21943, 0.24893, 0.32111, 0.48603, 0.84499, 1.6170, 3.3208", \
+                        "0.21938, 0.24896, 0.32114, 0.48607, 0.84500, 1.6170, 3.3208", \
+                        "0.21948, 0.24906, 0.32117, 0.48612, 0.84501, 1.6170, 3.3204", \
+                        "0.21982, 0.24937, 0.32148, 0.48628, 0.84513, 1.6170, 3.3209", \
+                        "0.22055, 0.25016, 0.32210, 0.48668, 0.84536, 1.6171, 3.3209", \
+                        "0.22309, 0.25248, 0.32412, 0.48824, 0.84636, 1.6177, 3.3213", \
+                        "0.25447, 0.27789, 0.33941, 0.49627, 0.85096, 1.6206, 3.3228");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023605, 0.026262, 0.032953, 0.049277, 0.090399, 0.19772, 0.47353", \
-                        "0.023639, 0.026297, 0.032979, 0.049310, 0.090439, 0.19777, 0.47361", \
-                        "0.023855, 0.026491, 0.033134, 0.049457, 0.090636, 0.19802, 0.47393", \
-                        "0.024858, 0.027431, 0.033938, 0.050202, 0.091544, 0.19911, 0.47522", \
-                        "0.028481, 0.030980, 0.037342, 0.053495, 0.095017, 0.20297, 0.47949", \
-                        "0.038743, 0.041244, 0.047607, 0.063717, 0.10524, 0.21352, 0.49081", \
-                        "0.061331, 0.064063, 0.070895, 0.087728, 0.12991, 0.23879, 0.51743");
+                    values ("0.025432, 0.027979, 0.034430, 0.050460, 0.091389, 0.19860, 0.47421", \
+                        "0.025459, 0.028009, 0.034466, 0.050500, 0.091437, 0.19865, 0.47429", \
+                        "0.025656, 0.028187, 0.034618, 0.050663, 0.091657, 0.19891, 0.47462", \
+                        "0.026592, 0.029068, 0.035405, 0.051458, 0.092623, 0.20005, 0.47593", \
+                        "0.030140, 0.032563, 0.038817, 0.054831, 0.096202, 0.20398, 0.48024", \
+                        "0.040403, 0.042844, 0.049111, 0.065115, 0.10652, 0.21463, 0.49164", \
+                        "0.063131, 0.065770, 0.072472, 0.089172, 0.13126, 0.24000, 0.51835");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010193, 0.0092024, 0.0064771, -0.0010039, -0.021242, -0.075491, -0.22054", \
-                        "0.010161, 0.0091697, 0.0064446, -0.0010365, -0.021272, -0.075519, -0.22056", \
-                        "0.010116, 0.0091248, 0.0064012, -0.0010723, -0.021299, -0.075545, -0.22059", \
-                        "0.010076, 0.0090783, 0.0063588, -0.0010930, -0.021287, -0.075523, -0.22056", \
-                        "0.010143, 0.0091353, 0.0064039, -0.0010227, -0.021178, -0.075369, -0.22037", \
-                        "0.010721, 0.0096746, 0.0068886, -0.00057876, -0.020710, -0.074858, -0.21983", \
-                        "0.012628, 0.011523, 0.0086259, 0.00098956, -0.019264, -0.073429, -0.21838");
+                    values ("0.010849, 0.0098325, 0.0070766, -0.00043075, -0.020681, -0.074938, -0.21999", \
+                        "0.010809, 0.0098021, 0.0070459, -0.00046257, -0.020713, -0.074967, -0.22001", \
+                        "0.010768, 0.0097517, 0.0070004, -0.00049868, -0.020740, -0.074992, -0.22003", \
+                        "0.010720, 0.0097105, 0.0069632, -0.00051715, -0.020727, -0.074971, -0.22001", \
+                        "0.010771, 0.0097556, 0.0070102, -0.00044091, -0.020616, -0.074814, -0.21982", \
+                        "0.011318, 0.010281, 0.0074868, 0.0000064032, -0.020143, -0.074304, -0.21928", \
+                        "0.013183, 0.012091, 0.0092021, 0.0015719, -0.018692, -0.072871, -0.21783");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16970, 0.19275, 0.25158, 0.40156, 0.79324, 1.8334, 4.6083", \
-                        "0.17482, 0.19778, 0.25648, 0.40650, 0.79839, 1.8387, 4.6137", \
-                        "0.18724, 0.20994, 0.26835, 0.41853, 0.81099, 1.8518, 4.6271", \
-                        "0.21852, 0.24081, 0.29874, 0.44917, 0.84280, 1.8847, 4.6606", \
-                        "0.29216, 0.31417, 0.37154, 0.52157, 0.91575, 1.9589, 4.7357", \
-                        "0.44253, 0.46574, 0.52516, 0.67714, 1.0731, 2.1181, 4.8965", \
-                        "0.74261, 0.76880, 0.83442, 0.99809, 1.4102, 2.4677, 5.2534");
+                    values ("0.18287, 0.20534, 0.26338, 0.41293, 0.80458, 1.8448, 4.6198", \
+                        "0.18794, 0.21032, 0.26828, 0.41784, 0.80970, 1.8501, 4.6251", \
+                        "0.20028, 0.22248, 0.28022, 0.42995, 0.82232, 1.8632, 4.6385", \
+                        "0.23153, 0.25347, 0.31087, 0.46083, 0.85418, 1.8961, 4.6720", \
+                        "0.30505, 0.32682, 0.38381, 0.53338, 0.92721, 1.9702, 4.7470", \
+                        "0.45583, 0.47863, 0.53752, 0.68901, 1.0846, 2.1294, 4.9078", \
+                        "0.75713, 0.78262, 0.84732, 1.0102, 1.4218, 2.4790, 5.2646");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.29121, 0.32879, 0.41812, 0.62103, 1.0724, 2.0724, 4.2921", \
-                        "0.29635, 0.33394, 0.42335, 0.62636, 1.0778, 2.0777, 4.2977", \
-                        "0.30985, 0.34750, 0.43714, 0.64043, 1.0921, 2.0922, 4.3119", \
-                        "0.34740, 0.38527, 0.47550, 0.67981, 1.1322, 2.1326, 4.3526", \
-                        "0.44942, 0.48747, 0.57852, 0.78465, 1.2390, 2.2403, 4.4605", \
-                        "0.70290, 0.74057, 0.83146, 1.0390, 1.4966, 2.5012, 4.7230", \
-                        "1.2948, 1.3321, 1.4224, 1.6300, 2.0907, 3.1013, 5.3298");
+                    values ("0.31157, 0.34653, 0.43152, 0.62844, 1.0717, 2.0592, 4.2583", \
+                        "0.31671, 0.35170, 0.43677, 0.63379, 1.0771, 2.0647, 4.2632", \
+                        "0.33038, 0.36544, 0.45071, 0.64803, 1.0916, 2.0794, 4.2778", \
+                        "0.36852, 0.40384, 0.48963, 0.68789, 1.1320, 2.1201, 4.3188", \
+                        "0.47119, 0.50681, 0.59349, 0.79330, 1.2393, 2.2282, 4.4277", \
+                        "0.72490, 0.76036, 0.84724, 1.0486, 1.4976, 2.4894, 4.6907", \
+                        "1.3166, 1.3519, 1.4387, 1.6405, 2.0928, 3.0907, 5.2970");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.099256, 0.12485, 0.19344, 0.37738, 0.86984, 2.1857, 5.6997", \
-                        "0.098863, 0.12486, 0.19347, 0.37735, 0.86984, 2.1856, 5.6998", \
-                        "0.098936, 0.12484, 0.19345, 0.37725, 0.86977, 2.1856, 5.6998", \
-                        "0.099160, 0.12492, 0.19349, 0.37742, 0.86981, 2.1857, 5.6998", \
-                        "0.099191, 0.12469, 0.19350, 0.37740, 0.86987, 2.1857, 5.6998", \
-                        "0.10378, 0.12869, 0.19624, 0.37824, 0.86989, 2.1857, 5.6997", \
-                        "0.11013, 0.13435, 0.20203, 0.38469, 0.87338, 2.1858, 5.6999");
+                    values ("0.11684, 0.14269, 0.21121, 0.39548, 0.88799, 2.2038, 5.7178", \
+                        "0.11681, 0.14256, 0.21122, 0.39548, 0.88799, 2.2038, 5.7179", \
+                        "0.11716, 0.14268, 0.21129, 0.39537, 0.88798, 2.2038, 5.7179", \
+                        "0.11687, 0.14286, 0.21147, 0.39546, 0.88800, 2.2039, 5.7180", \
+                        "0.11706, 0.14269, 0.21154, 0.39559, 0.88800, 2.2039, 5.7179", \
+                        "0.12144, 0.14632, 0.21385, 0.39628, 0.88808, 2.2038, 5.7179", \
+                        "0.12710, 0.15167, 0.21985, 0.40259, 0.89129, 2.2039, 5.7180");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20326, 0.23482, 0.31055, 0.48101, 0.84749, 1.6299, 3.3495", \
-                        "0.20329, 0.23480, 0.31055, 0.48102, 0.84753, 1.6300, 3.3495", \
-                        "0.20334, 0.23481, 0.31057, 0.48102, 0.84751, 1.6300, 3.3491", \
-                        "0.20353, 0.23508, 0.31079, 0.48120, 0.84760, 1.6299, 3.3495", \
-                        "0.20417, 0.23570, 0.31133, 0.48155, 0.84782, 1.6300, 3.3497", \
-                        "0.20663, 0.23793, 0.31319, 0.48291, 0.84869, 1.6306, 3.3499", \
-                        "0.24249, 0.26592, 0.32938, 0.49049, 0.85286, 1.6331, 3.3514");
+                    values ("0.21943, 0.24893, 0.32111, 0.48603, 0.84499, 1.6170, 3.3208", \
+                        "0.21938, 0.24896, 0.32114, 0.48607, 0.84500, 1.6170, 3.3208", \
+                        "0.21948, 0.24906, 0.32117, 0.48612, 0.84501, 1.6170, 3.3204", \
+                        "0.21982, 0.24937, 0.32148, 0.48628, 0.84513, 1.6170, 3.3209", \
+                        "0.22055, 0.25016, 0.32210, 0.48668, 0.84536, 1.6171, 3.3209", \
+                        "0.22309, 0.25248, 0.32412, 0.48824, 0.84636, 1.6177, 3.3213", \
+                        "0.25447, 0.27789, 0.33941, 0.49627, 0.85096, 1.6206, 3.3228");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28218, 0.31369, 0.39265, 0.58663, 1.0785, 2.3737, 5.8243", \
-                        "0.28704, 0.31849, 0.39744, 0.59145, 1.0835, 2.3786, 5.8292", \
-                        "0.29953, 0.33079, 0.40936, 0.60327, 1.0957, 2.3913, 5.8420", \
-                        "0.33221, 0.36294, 0.44027, 0.63359, 1.1274, 2.4245, 5.8760", \
-                        "0.41853, 0.44844, 0.52439, 0.71653, 1.2117, 2.5119, 5.9655", \
-                        "0.63021, 0.66025, 0.73603, 0.92751, 1.4224, 2.7248, 6.1814", \
-                        "1.0937, 1.1269, 1.2088, 1.4087, 1.9104, 3.2169, 6.6779");
+                    values ("0.30119, 0.33147, 0.40796, 0.59899, 1.0890, 2.3834, 5.8337", \
+                        "0.30607, 0.33628, 0.41280, 0.60388, 1.0940, 2.3884, 5.8387", \
+                        "0.31838, 0.34838, 0.42471, 0.61584, 1.1064, 2.4011, 5.8516", \
+                        "0.35043, 0.38001, 0.45546, 0.64660, 1.1386, 2.4347, 5.8858", \
+                        "0.43594, 0.46499, 0.53959, 0.73022, 1.2240, 2.5228, 5.9756", \
+                        "0.64759, 0.67668, 0.75132, 0.94163, 1.4355, 2.7366, 6.1922", \
+                        "1.1124, 1.1444, 1.2248, 1.4231, 1.9238, 3.2294, 6.6894");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28230, 0.31965, 0.40875, 0.61161, 1.0633, 2.0637, 4.2838", \
-                        "0.28784, 0.32525, 0.41438, 0.61719, 1.0689, 2.0692, 4.2894", \
-                        "0.30197, 0.33954, 0.42893, 0.63197, 1.0838, 2.0843, 4.3044", \
-                        "0.34069, 0.37854, 0.46866, 0.67271, 1.1251, 2.1258, 4.3465", \
-                        "0.44417, 0.48217, 0.57307, 0.77894, 1.2330, 2.2345, 4.4550", \
-                        "0.69871, 0.73630, 0.82700, 1.0343, 1.4915, 2.4959, 4.7181", \
-                        "1.2913, 1.3284, 1.4184, 1.6258, 2.0862, 3.0965, 5.3245");
+                    values ("0.30168, 0.33652, 0.42142, 0.61851, 1.0624, 2.0507, 4.2502", \
+                        "0.30732, 0.34217, 0.42710, 0.62414, 1.0680, 2.0564, 4.2557", \
+                        "0.32172, 0.35672, 0.44181, 0.63903, 1.0829, 2.0712, 4.2705", \
+                        "0.36100, 0.39633, 0.48205, 0.68005, 1.1244, 2.1128, 4.3122", \
+                        "0.46516, 0.50072, 0.58733, 0.78689, 1.2326, 2.2217, 4.4215", \
+                        "0.72011, 0.75547, 0.84218, 1.0432, 1.4918, 2.4834, 4.6842", \
+                        "1.3124, 1.3476, 1.4342, 1.6358, 2.0876, 3.0850, 5.2913");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12235, 0.14873, 0.21933, 0.40850, 0.91808, 2.2819, 5.9257", \
-                        "0.12238, 0.14889, 0.21934, 0.40861, 0.91811, 2.2819, 5.9257", \
-                        "0.12255, 0.14882, 0.21936, 0.40858, 0.91814, 2.2820, 5.9257", \
-                        "0.12272, 0.14882, 0.21919, 0.40860, 0.91814, 2.2818, 5.9257", \
-                        "0.12269, 0.14904, 0.21930, 0.40879, 0.91819, 2.2820, 5.9258", \
-                        "0.12289, 0.14916, 0.21933, 0.40883, 0.91821, 2.2819, 5.9258", \
-                        "0.12816, 0.15383, 0.22284, 0.40979, 0.91832, 2.2820, 5.9257");
+                    values ("0.14133, 0.16779, 0.23815, 0.42771, 0.93733, 2.3012, 5.9450", \
+                        "0.14157, 0.16769, 0.23814, 0.42782, 0.93738, 2.3012, 5.9450", \
+                        "0.14174, 0.16781, 0.23828, 0.42774, 0.93742, 2.3012, 5.9450", \
+                        "0.14119, 0.16774, 0.23809, 0.42778, 0.93744, 2.3013, 5.9451", \
+                        "0.14183, 0.16799, 0.23848, 0.42796, 0.93747, 2.3013, 5.9450", \
+                        "0.14205, 0.16834, 0.23838, 0.42812, 0.93753, 2.3014, 5.9450", \
+                        "0.14671, 0.17200, 0.24193, 0.42902, 0.93754, 2.3014, 5.9452");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20226, 0.23394, 0.30987, 0.48048, 0.84712, 1.6296, 3.3493", \
-                        "0.20227, 0.23392, 0.30984, 0.48047, 0.84714, 1.6297, 3.3493", \
-                        "0.20230, 0.23387, 0.30987, 0.48047, 0.84711, 1.6297, 3.3490", \
-                        "0.20247, 0.23411, 0.31002, 0.48056, 0.84715, 1.6296, 3.3493", \
-                        "0.20286, 0.23449, 0.31045, 0.48091, 0.84733, 1.6297, 3.3495", \
-                        "0.20530, 0.23673, 0.31224, 0.48219, 0.84811, 1.6302, 3.3497", \
-                        "0.24201, 0.26548, 0.32878, 0.48979, 0.85231, 1.6327, 3.3509");
+                    values ("0.21873, 0.24843, 0.32070, 0.48578, 0.84477, 1.6168, 3.3207", \
+                        "0.21873, 0.24841, 0.32068, 0.48574, 0.84479, 1.6168, 3.3205", \
+                        "0.21874, 0.24844, 0.32072, 0.48574, 0.84476, 1.6168, 3.3204", \
+                        "0.21886, 0.24857, 0.32083, 0.48583, 0.84479, 1.6169, 3.3205", \
+                        "0.21943, 0.24913, 0.32129, 0.48616, 0.84497, 1.6168, 3.3205", \
+                        "0.22185, 0.25139, 0.32322, 0.48757, 0.84585, 1.6174, 3.3208", \
+                        "0.25386, 0.27717, 0.33875, 0.49563, 0.85045, 1.6202, 3.3224");
                 }
             }
         }

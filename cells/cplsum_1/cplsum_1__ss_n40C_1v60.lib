@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0068786;
-            rise_capacitance : 0.0044684;
-            fall_capacitance : 0.0092889;
+            capacitance : 0.0072987;
+            rise_capacitance : 0.0049432;
+            fall_capacitance : 0.0096541;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.00097037;
-            rise_capacitance : 0.00097000;
-            fall_capacitance : 0.00097073;
+            capacitance : 0.00099377;
+            rise_capacitance : 0.00099404;
+            fall_capacitance : 0.00099349;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00058385;
-            rise_capacitance : 0.00058406;
-            fall_capacitance : 0.00058364;
+            capacitance : 0.00057976;
+            rise_capacitance : 0.00057969;
+            fall_capacitance : 0.00057984;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.010871;
+            max_capacitance : 0.010955;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26425, 0.29385, 0.37213, 0.57644, 1.1082, 2.5143, 6.2627", \
-                        "0.26946, 0.29902, 0.37727, 0.58166, 1.1136, 2.5198, 6.2680", \
-                        "0.28186, 0.31136, 0.38934, 0.59334, 1.1257, 2.5322, 6.2806", \
-                        "0.30868, 0.33770, 0.41467, 0.61771, 1.1508, 2.5591, 6.3083", \
-                        "0.37074, 0.39920, 0.47505, 0.67683, 1.2103, 2.6208, 6.3717", \
-                        "0.54348, 0.57057, 0.64201, 0.83026, 1.3436, 2.7557, 6.5094", \
-                        "1.0167, 1.0623, 1.1632, 1.3661, 1.8687, 3.1919, 6.8073");
+                    values ("0.28304, 0.31262, 0.39089, 0.59467, 1.1245, 2.5283, 6.2753", \
+                        "0.28828, 0.31785, 0.39612, 0.60020, 1.1305, 2.5342, 6.2808", \
+                        "0.30070, 0.33014, 0.40808, 0.61204, 1.1432, 2.5474, 6.2938", \
+                        "0.32680, 0.35566, 0.43242, 0.63540, 1.1684, 2.5752, 6.3223", \
+                        "0.38617, 0.41469, 0.49071, 0.69262, 1.2266, 2.6371, 6.3864", \
+                        "0.55473, 0.58129, 0.65249, 0.84064, 1.3585, 2.7714, 6.5246", \
+                        "1.0341, 1.0777, 1.1755, 1.3763, 1.8789, 3.2025, 6.8223");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.76178, 0.85208, 1.0593, 1.5173, 2.5189, 4.7033, 9.5114", \
-                        "0.76741, 0.85759, 1.0651, 1.5231, 2.5247, 4.7089, 9.5169", \
-                        "0.78216, 0.87260, 1.0802, 1.5384, 2.5398, 4.7238, 9.5318", \
-                        "0.82024, 0.91072, 1.1187, 1.5773, 2.5786, 4.7622, 9.5700", \
-                        "0.91260, 1.0024, 1.2105, 1.6705, 2.6723, 4.8564, 9.6640", \
-                        "1.1247, 1.2140, 1.4227, 1.8858, 2.8910, 5.0756, 9.8830", \
-                        "1.5751, 1.6651, 1.8763, 2.3452, 3.3579, 5.5482, 10.359");
+                    values ("0.81611, 0.89635, 1.0856, 1.5188, 2.4889, 4.6266, 9.3523", \
+                        "0.82177, 0.90231, 1.0919, 1.5249, 2.4947, 4.6323, 9.3581", \
+                        "0.83708, 0.91808, 1.1083, 1.5414, 2.5106, 4.6475, 9.3731", \
+                        "0.87589, 0.95726, 1.1485, 1.5825, 2.5507, 4.6867, 9.4117", \
+                        "0.96807, 1.0494, 1.2420, 1.6784, 2.6472, 4.7822, 9.5062", \
+                        "1.1783, 1.2597, 1.4539, 1.8953, 2.8683, 5.0031, 9.7260", \
+                        "1.6240, 1.7060, 1.9029, 2.3499, 3.3306, 5.4704, 10.194");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12348, 0.15644, 0.24525, 0.48384, 1.1228, 2.8298, 7.3888", \
-                        "0.12356, 0.15650, 0.24522, 0.48397, 1.1228, 2.8298, 7.3888", \
-                        "0.12351, 0.15648, 0.24523, 0.48397, 1.1227, 2.8299, 7.3887", \
-                        "0.12364, 0.15649, 0.24535, 0.48391, 1.1228, 2.8298, 7.3888", \
-                        "0.12305, 0.15654, 0.24546, 0.48392, 1.1228, 2.8299, 7.3888", \
-                        "0.12531, 0.15820, 0.24649, 0.48402, 1.1228, 2.8299, 7.3888", \
-                        "0.19563, 0.22778, 0.29688, 0.49205, 1.1238, 2.8299, 7.3889");
+                    values ("0.14729, 0.18022, 0.26941, 0.50806, 1.1470, 2.8540, 7.4129", \
+                        "0.14726, 0.18027, 0.26943, 0.50806, 1.1470, 2.8540, 7.4129", \
+                        "0.14726, 0.18051, 0.26943, 0.50812, 1.1470, 2.8540, 7.4129", \
+                        "0.14712, 0.18037, 0.26940, 0.50811, 1.1470, 2.8540, 7.4130", \
+                        "0.14707, 0.18033, 0.26946, 0.50806, 1.1470, 2.8540, 7.4129", \
+                        "0.14836, 0.18132, 0.26974, 0.50821, 1.1471, 2.8541, 7.4129", \
+                        "0.22349, 0.25429, 0.32121, 0.51654, 1.1474, 2.8541, 7.4129");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.59264, 0.68841, 0.91325, 1.4094, 2.4577, 4.6488, 9.2698", \
-                        "0.59287, 0.68815, 0.91325, 1.4094, 2.4577, 4.6489, 9.2698", \
-                        "0.59260, 0.68799, 0.91327, 1.4094, 2.4577, 4.6488, 9.2699", \
-                        "0.59250, 0.68803, 0.91335, 1.4093, 2.4577, 4.6488, 9.2698", \
-                        "0.59239, 0.68811, 0.91329, 1.4094, 2.4576, 4.6488, 9.2699", \
-                        "0.59220, 0.68796, 0.91310, 1.4093, 2.4576, 4.6486, 9.2697", \
-                        "0.72761, 0.78720, 0.94534, 1.4101, 2.4581, 4.6490, 9.2698");
+                    values ("0.63568, 0.72295, 0.93341, 1.4062, 2.4199, 4.5560, 9.0817", \
+                        "0.63557, 0.72317, 0.93339, 1.4062, 2.4199, 4.5560, 9.0818", \
+                        "0.63567, 0.72311, 0.93328, 1.4060, 2.4198, 4.5561, 9.0817", \
+                        "0.63557, 0.72291, 0.93320, 1.4059, 2.4197, 4.5559, 9.0818", \
+                        "0.63532, 0.72302, 0.93317, 1.4060, 2.4195, 4.5558, 9.0817", \
+                        "0.63805, 0.72289, 0.93311, 1.4059, 2.4194, 4.5558, 9.0814", \
+                        "0.79825, 0.84444, 0.99305, 1.4064, 2.4198, 4.5558, 9.0813");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019757, 0.021303, 0.025403, 0.036191, 0.065098, 0.14279, 0.33064", \
-                        "0.019718, 0.021242, 0.025302, 0.036076, 0.065056, 0.14274, 0.33063", \
-                        "0.019848, 0.021344, 0.025372, 0.036135, 0.064922, 0.14265, 0.33066", \
-                        "0.020641, 0.022113, 0.026111, 0.036894, 0.065594, 0.14278, 0.33109", \
-                        "0.023747, 0.025189, 0.029137, 0.039871, 0.068595, 0.14405, 0.33309", \
-                        "0.030836, 0.032473, 0.036746, 0.047803, 0.076741, 0.15224, 0.33874", \
-                        "0.044550, 0.046701, 0.052099, 0.065093, 0.095814, 0.17241, 0.35890");
+                    values ("0.020712, 0.022321, 0.026533, 0.037544, 0.066282, 0.14330, 0.33071", \
+                        "0.020644, 0.022187, 0.026343, 0.037286, 0.066111, 0.14329, 0.33072", \
+                        "0.020754, 0.022276, 0.026330, 0.037203, 0.066026, 0.14327, 0.33079", \
+                        "0.021627, 0.023101, 0.027093, 0.037880, 0.066671, 0.14345, 0.33126", \
+                        "0.024724, 0.026174, 0.030122, 0.040826, 0.069563, 0.14485, 0.33327", \
+                        "0.031746, 0.033376, 0.037652, 0.048694, 0.077643, 0.15314, 0.33895", \
+                        "0.045283, 0.047409, 0.052780, 0.065763, 0.096566, 0.17322, 0.35956");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016963, 0.015995, 0.013286, 0.0057539, -0.014543, -0.069092, -0.21435", \
-                        "0.016828, 0.015843, 0.013146, 0.0056210, -0.014718, -0.069217, -0.21448", \
-                        "0.016641, 0.015692, 0.012954, 0.0054488, -0.014888, -0.069388, -0.21466", \
-                        "0.016431, 0.015475, 0.012770, 0.0052640, -0.015059, -0.069551, -0.21485", \
-                        "0.016299, 0.015323, 0.012608, 0.0051071, -0.015199, -0.069643, -0.21494", \
-                        "0.016147, 0.015163, 0.012436, 0.0049594, -0.015308, -0.069699, -0.21497", \
-                        "0.016006, 0.015003, 0.012262, 0.0047941, -0.015422, -0.069725, -0.21495");
+                    values ("0.018471, 0.017464, 0.014696, 0.0070357, -0.013339, -0.067846, -0.21310", \
+                        "0.018343, 0.017323, 0.014545, 0.0069074, -0.013513, -0.067970, -0.21323", \
+                        "0.018163, 0.017159, 0.014395, 0.0067626, -0.013636, -0.068146, -0.21340", \
+                        "0.017973, 0.016990, 0.014238, 0.0066306, -0.013793, -0.068290, -0.21356", \
+                        "0.017835, 0.016843, 0.014093, 0.0065288, -0.013879, -0.068366, -0.21366", \
+                        "0.017671, 0.016672, 0.013923, 0.0064115, -0.013925, -0.068391, -0.21369", \
+                        "0.017490, 0.016483, 0.013732, 0.0062474, -0.014004, -0.068376, -0.21365");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26425, 0.29385, 0.37213, 0.57644, 1.1082, 2.5143, 6.2627", \
-                        "0.26946, 0.29902, 0.37727, 0.58166, 1.1136, 2.5198, 6.2680", \
-                        "0.28186, 0.31136, 0.38934, 0.59334, 1.1257, 2.5322, 6.2806", \
-                        "0.30868, 0.33770, 0.41467, 0.61771, 1.1508, 2.5591, 6.3083", \
-                        "0.37074, 0.39920, 0.47505, 0.67683, 1.2103, 2.6208, 6.3717", \
-                        "0.50858, 0.53639, 0.61108, 0.81103, 1.3436, 2.7557, 6.5094", \
-                        "0.78782, 0.81519, 0.88953, 1.0916, 1.6292, 3.0474, 6.8073");
+                    values ("0.28304, 0.31262, 0.39089, 0.59467, 1.1245, 2.5283, 6.2753", \
+                        "0.28828, 0.31785, 0.39612, 0.60020, 1.1305, 2.5342, 6.2808", \
+                        "0.30070, 0.33014, 0.40808, 0.61204, 1.1432, 2.5474, 6.2938", \
+                        "0.32680, 0.35566, 0.43242, 0.63540, 1.1684, 2.5752, 6.3223", \
+                        "0.38617, 0.41469, 0.49071, 0.69262, 1.2266, 2.6371, 6.3864", \
+                        "0.52317, 0.55111, 0.62594, 0.82591, 1.3585, 2.7714, 6.5246", \
+                        "0.80304, 0.83074, 0.90551, 1.1070, 1.6437, 3.0618, 6.8223");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.76178, 0.85208, 1.0593, 1.5173, 2.5189, 4.7033, 9.5114", \
-                        "0.76741, 0.85759, 1.0651, 1.5231, 2.5247, 4.7089, 9.5169", \
-                        "0.78216, 0.87260, 1.0802, 1.5384, 2.5398, 4.7238, 9.5318", \
-                        "0.82024, 0.91072, 1.1187, 1.5773, 2.5786, 4.7622, 9.5700", \
-                        "0.91260, 1.0024, 1.2105, 1.6705, 2.6723, 4.8564, 9.6640", \
-                        "1.1247, 1.2140, 1.4227, 1.8858, 2.8910, 5.0756, 9.8830", \
-                        "1.5751, 1.6651, 1.8763, 2.3452, 3.3579, 5.5482, 10.359");
+                    values ("0.81611, 0.89635, 1.0856, 1.5188, 2.4889, 4.6266, 9.3523", \
+                        "0.82177, 0.90231, 1.0919, 1.5249, 2.4947, 4.6323, 9.3581", \
+                        "0.83708, 0.91808, 1.1083, 1.5414, 2.5106, 4.6475, 9.3731", \
+                        "0.87589, 0.95726, 1.1485, 1.5825, 2.5507, 4.6867, 9.4117", \
+                        "0.96807, 1.0494, 1.2420, 1.6784, 2.6472, 4.7822, 9.5062", \
+                        "1.1783, 1.2597, 1.4539, 1.8953, 2.8683, 5.0031, 9.7260", \
+                        "1.6240, 1.7060, 1.9029, 2.3499, 3.3306, 5.4704, 10.194");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12348, 0.15644, 0.24525, 0.48384, 1.1228, 2.8298, 7.3888", \
-                        "0.12356, 0.15650, 0.24522, 0.48397, 1.1228, 2.8298, 7.3888", \
-                        "0.12351, 0.15648, 0.24523, 0.48397, 1.1227, 2.8299, 7.3887", \
-                        "0.12364, 0.15649, 0.24535, 0.48391, 1.1228, 2.8298, 7.3888", \
-                        "0.12305, 0.15654, 0.24546, 0.48392, 1.1228, 2.8299, 7.3888", \
-                        "0.12531, 0.15820, 0.24649, 0.48402, 1.1228, 2.8299, 7.3888", \
-                        "0.12889, 0.16179, 0.24990, 0.48740, 1.1238, 2.8299, 7.3889");
+                    values ("0.14729, 0.18022, 0.26941, 0.50806, 1.1470, 2.8540, 7.4129", \
+                        "0.14726, 0.18027, 0.26943, 0.50806, 1.1470, 2.8540, 7.4129", \
+                        "0.14726, 0.18051, 0.26943, 0.50812, 1.1470, 2.8540, 7.4129", \
+                        "0.14712, 0.18037, 0.26940, 0.50811, 1.1470, 2.8540, 7.4130", \
+                        "0.14707, 0.18033, 0.26946, 0.50806, 1.1470, 2.8540, 7.4129", \
+                        "0.14836, 0.18132, 0.26974, 0.50821, 1.1471, 2.8541, 7.4129", \
+                        "0.15242, 0.18497, 0.27266, 0.50980, 1.1474, 2.8541, 7.4129");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.59264, 0.68841, 0.91325, 1.4094, 2.4577, 4.6488, 9.2698", \
-                        "0.59287, 0.68815, 0.91325, 1.4094, 2.4577, 4.6489, 9.2698", \
-                        "0.59260, 0.68799, 0.91327, 1.4094, 2.4577, 4.6488, 9.2699", \
-                        "0.59250, 0.68803, 0.91335, 1.4093, 2.4577, 4.6488, 9.2698", \
-                        "0.59239, 0.68811, 0.91329, 1.4094, 2.4576, 4.6488, 9.2699", \
-                        "0.59220, 0.68796, 0.91310, 1.4093, 2.4576, 4.6486, 9.2697", \
-                        "0.59361, 0.68913, 0.91405, 1.4101, 2.4581, 4.6490, 9.2698");
+                    values ("0.63568, 0.72295, 0.93341, 1.4062, 2.4199, 4.5560, 9.0817", \
+                        "0.63557, 0.72317, 0.93339, 1.4062, 2.4199, 4.5560, 9.0818", \
+                        "0.63567, 0.72311, 0.93328, 1.4060, 2.4198, 4.5561, 9.0817", \
+                        "0.63557, 0.72291, 0.93320, 1.4059, 2.4197, 4.5559, 9.0818", \
+                        "0.63532, 0.72302, 0.93317, 1.4060, 2.4195, 4.5558, 9.0817", \
+                        "0.63496, 0.72289, 0.93311, 1.4059, 2.4194, 4.5558, 9.0814", \
+                        "0.63555, 0.72330, 0.93388, 1.4064, 2.4198, 4.5558, 9.0813");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16223, 0.18963, 0.26189, 0.45049, 0.94606, 2.2623, 5.7731", \
-                        "0.16869, 0.19588, 0.26774, 0.45613, 0.95202, 2.2687, 5.7797", \
-                        "0.18357, 0.21046, 0.28194, 0.47013, 0.96641, 2.2838, 5.7954", \
-                        "0.21988, 0.24645, 0.31749, 0.50572, 1.0026, 2.3209, 5.8332", \
-                        "0.31517, 0.34146, 0.41204, 0.59973, 1.0969, 2.4161, 5.9294", \
-                        "0.54348, 0.57057, 0.64201, 0.83026, 1.3279, 2.6482, 6.1628", \
-                        "1.0167, 1.0623, 1.1632, 1.3661, 1.8687, 3.1919, 6.7089");
+                    values ("0.17166, 0.19921, 0.27245, 0.46326, 0.96115, 2.2788, 5.7904", \
+                        "0.17783, 0.20502, 0.27755, 0.46784, 0.96623, 2.2847, 5.7967", \
+                        "0.19297, 0.21976, 0.29144, 0.48076, 0.97926, 2.2989, 5.8119", \
+                        "0.23012, 0.25644, 0.32738, 0.51589, 1.0140, 2.3345, 5.8488", \
+                        "0.32588, 0.35193, 0.42229, 0.60995, 1.1076, 2.4282, 5.9437", \
+                        "0.55473, 0.58129, 0.65249, 0.84064, 1.3383, 2.6593, 6.1756", \
+                        "1.0341, 1.0777, 1.1755, 1.3763, 1.8789, 3.2025, 6.7203");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.58186, 0.67089, 0.87921, 1.3441, 2.3553, 4.5475, 9.3612", \
-                        "0.57766, 0.66761, 0.87679, 1.3421, 2.3534, 4.5457, 9.3594", \
-                        "0.57059, 0.66195, 0.87289, 1.3395, 2.3513, 4.5438, 9.3577", \
-                        "0.55928, 0.65204, 0.86548, 1.3342, 2.3471, 4.5400, 9.3537", \
-                        "0.54787, 0.64041, 0.85467, 1.3246, 2.3362, 4.5261, 9.3371", \
-                        "0.56885, 0.65464, 0.86274, 1.3273, 2.3306, 4.5071, 9.3012", \
-                        "0.61840, 0.72555, 0.95389, 1.3949, 2.3706, 4.5172, 9.2712");
+                    values ("0.62588, 0.70941, 0.90756, 1.3554, 2.3390, 4.4857, 9.2170", \
+                        "0.62413, 0.70824, 0.90690, 1.3548, 2.3385, 4.4852, 9.2165", \
+                        "0.62180, 0.70685, 0.90679, 1.3557, 2.3399, 4.4868, 9.2182", \
+                        "0.61786, 0.70413, 0.90655, 1.3582, 2.3443, 4.4921, 9.2239", \
+                        "0.61439, 0.70120, 0.90584, 1.3612, 2.3496, 4.4980, 9.2299", \
+                        "0.63772, 0.72165, 0.92384, 1.3787, 2.3664, 4.5111, 9.2369", \
+                        "0.68990, 0.79087, 1.0123, 1.4548, 2.4288, 4.5607, 9.2693");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11222, 0.14617, 0.23653, 0.47525, 1.1113, 2.8098, 7.3457", \
-                        "0.11218, 0.14622, 0.23653, 0.47528, 1.1113, 2.8098, 7.3458", \
-                        "0.11178, 0.14612, 0.23628, 0.47518, 1.1113, 2.8098, 7.3458", \
-                        "0.11178, 0.14584, 0.23626, 0.47522, 1.1112, 2.8099, 7.3457", \
-                        "0.11174, 0.14580, 0.23619, 0.47531, 1.1113, 2.8099, 7.3458", \
-                        "0.12524, 0.15433, 0.23808, 0.47534, 1.1114, 2.8098, 7.3458", \
-                        "0.19563, 0.22778, 0.29688, 0.49205, 1.1115, 2.8100, 7.3459");
+                    values ("0.13243, 0.16733, 0.25903, 0.49885, 1.1350, 2.8335, 7.3695", \
+                        "0.13263, 0.16735, 0.25894, 0.49887, 1.1350, 2.8336, 7.3695", \
+                        "0.13235, 0.16710, 0.25886, 0.49888, 1.1350, 2.8335, 7.3695", \
+                        "0.13233, 0.16693, 0.25865, 0.49886, 1.1350, 2.8335, 7.3695", \
+                        "0.13202, 0.16671, 0.25866, 0.49877, 1.1350, 2.8336, 7.3695", \
+                        "0.14481, 0.17575, 0.26066, 0.49899, 1.1351, 2.8336, 7.3695", \
+                        "0.22349, 0.25429, 0.32121, 0.51654, 1.1351, 2.8336, 7.3695");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.59032, 0.68611, 0.91181, 1.4084, 2.4568, 4.6479, 9.2689", \
-                        "0.59051, 0.68650, 0.91179, 1.4085, 2.4568, 4.6479, 9.2691", \
-                        "0.59056, 0.68655, 0.91205, 1.4085, 2.4568, 4.6480, 9.2691", \
-                        "0.59092, 0.68655, 0.91199, 1.4085, 2.4569, 4.6479, 9.2690", \
-                        "0.58451, 0.68214, 0.90920, 1.4067, 2.4556, 4.6471, 9.2682", \
-                        "0.57940, 0.66507, 0.88125, 1.3875, 2.4457, 4.6409, 9.2643", \
-                        "0.72761, 0.78720, 0.94534, 1.3695, 2.3835, 4.6089, 9.2456");
+                    values ("0.63401, 0.72203, 0.93246, 1.4054, 2.4192, 4.5551, 9.0808", \
+                        "0.63415, 0.72175, 0.93235, 1.4055, 2.4191, 4.5551, 9.0809", \
+                        "0.63441, 0.72194, 0.93234, 1.4056, 2.4193, 4.5552, 9.0810", \
+                        "0.63476, 0.72235, 0.93292, 1.4057, 2.4193, 4.5552, 9.0810", \
+                        "0.63294, 0.72082, 0.93188, 1.4053, 2.4189, 4.5548, 9.0806", \
+                        "0.63805, 0.71595, 0.91676, 1.3955, 2.4139, 4.5521, 9.0787", \
+                        "0.79825, 0.84444, 0.99305, 1.4000, 2.3791, 4.5353, 9.0688");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23859, 0.26774, 0.34396, 0.54337, 1.0704, 2.4742, 6.2219", \
-                        "0.24393, 0.27293, 0.34906, 0.54856, 1.0757, 2.4797, 6.2274", \
-                        "0.25624, 0.28483, 0.36057, 0.56031, 1.0883, 2.4929, 6.2408", \
-                        "0.28534, 0.31370, 0.38908, 0.58932, 1.1191, 2.5254, 6.2741", \
-                        "0.36074, 0.38877, 0.46333, 0.66277, 1.1930, 2.6010, 6.3509", \
-                        "0.52352, 0.55083, 0.62424, 0.82224, 1.3514, 2.7601, 6.5117", \
-                        "0.85593, 0.88232, 0.95484, 1.1544, 1.6887, 3.1027, 6.8587");
+                    values ("0.25553, 0.28418, 0.35951, 0.55778, 1.0839, 2.4874, 6.2349", \
+                        "0.26072, 0.28929, 0.36460, 0.56307, 1.0894, 2.4929, 6.2404", \
+                        "0.27250, 0.30082, 0.37605, 0.57499, 1.1022, 2.5063, 6.2539", \
+                        "0.30115, 0.32944, 0.40468, 0.60443, 1.1335, 2.5390, 6.2873", \
+                        "0.37607, 0.40410, 0.47878, 0.67802, 1.2077, 2.6149, 6.3643", \
+                        "0.53705, 0.56479, 0.63876, 0.83703, 1.3660, 2.7742, 6.5252", \
+                        "0.86599, 0.89346, 0.96751, 1.1682, 1.7029, 3.1168, 6.8724");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63625, 0.72295, 0.92619, 1.3843, 2.3891, 4.5767, 9.3871", \
-                        "0.64101, 0.72787, 0.93148, 1.3899, 2.3949, 4.5826, 9.3930", \
-                        "0.65343, 0.74074, 0.94542, 1.4050, 2.4106, 4.5985, 9.4090", \
-                        "0.68901, 0.77737, 0.98440, 1.4466, 2.4539, 4.6424, 9.4530", \
-                        "0.79006, 0.87956, 1.0898, 1.5565, 2.5670, 4.7568, 9.5680", \
-                        "1.0538, 1.1437, 1.3557, 1.8267, 2.8421, 5.0349, 9.8466", \
-                        "1.6873, 1.7781, 1.9917, 2.4661, 3.4871, 5.6855, 10.501");
+                    values ("0.67434, 0.75347, 0.94483, 1.3856, 2.3635, 4.5061, 9.2344", \
+                        "0.67926, 0.75856, 0.95028, 1.3913, 2.3695, 4.5121, 9.2405", \
+                        "0.69256, 0.77234, 0.96490, 1.4069, 2.3856, 4.5285, 9.2569", \
+                        "0.73045, 0.81121, 1.0056, 1.4496, 2.4297, 4.5732, 9.3018", \
+                        "0.83397, 0.91602, 1.1133, 1.5610, 2.5438, 4.6884, 9.4177", \
+                        "1.0990, 1.1818, 1.3809, 1.8325, 2.8197, 4.9671, 9.6967", \
+                        "1.7345, 1.8180, 2.0187, 2.4735, 3.4659, 5.6184, 10.351");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12325, 0.15645, 0.24526, 0.48385, 1.1228, 2.8298, 7.3888", \
-                        "0.12351, 0.15660, 0.24533, 0.48392, 1.1228, 2.8298, 7.3888", \
-                        "0.12358, 0.15634, 0.24536, 0.48389, 1.1228, 2.8299, 7.3888", \
-                        "0.12358, 0.15653, 0.24545, 0.48397, 1.1228, 2.8298, 7.3887", \
-                        "0.12341, 0.15637, 0.24532, 0.48394, 1.1228, 2.8299, 7.3887", \
-                        "0.12491, 0.15777, 0.24591, 0.48410, 1.1228, 2.8298, 7.3888", \
-                        "0.12710, 0.15993, 0.24797, 0.48617, 1.1232, 2.8300, 7.3889");
+                    values ("0.14707, 0.18044, 0.26932, 0.50807, 1.1470, 2.8540, 7.4130", \
+                        "0.14727, 0.18027, 0.26939, 0.50809, 1.1470, 2.8540, 7.4129", \
+                        "0.14724, 0.18046, 0.26924, 0.50805, 1.1470, 2.8540, 7.4130", \
+                        "0.14712, 0.18053, 0.26933, 0.50800, 1.1470, 2.8540, 7.4130", \
+                        "0.14706, 0.18022, 0.26950, 0.50813, 1.1470, 2.8540, 7.4129", \
+                        "0.14839, 0.18155, 0.26989, 0.50825, 1.1469, 2.8540, 7.4130", \
+                        "0.15071, 0.18358, 0.27187, 0.51017, 1.1474, 2.8540, 7.4131");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.59286, 0.68857, 0.91365, 1.4099, 2.4583, 4.6493, 9.2701", \
-                        "0.59318, 0.68827, 0.91382, 1.4100, 2.4581, 4.6491, 9.2702", \
-                        "0.59300, 0.68854, 0.91365, 1.4101, 2.4583, 4.6491, 9.2701", \
-                        "0.59315, 0.68856, 0.91377, 1.4100, 2.4582, 4.6492, 9.2701", \
-                        "0.59335, 0.68863, 0.91401, 1.4102, 2.4582, 4.6492, 9.2700", \
-                        "0.59314, 0.68890, 0.91425, 1.4104, 2.4584, 4.6492, 9.2701", \
-                        "0.59382, 0.68940, 0.91485, 1.4110, 2.4589, 4.6494, 9.2698");
+                    values ("0.63646, 0.72359, 0.93401, 1.4070, 2.4206, 4.5564, 9.0821", \
+                        "0.63607, 0.72356, 0.93404, 1.4070, 2.4204, 4.5565, 9.0822", \
+                        "0.63627, 0.72365, 0.93419, 1.4071, 2.4206, 4.5564, 9.0821", \
+                        "0.63619, 0.72386, 0.93440, 1.4072, 2.4206, 4.5565, 9.0821", \
+                        "0.63687, 0.72440, 0.93463, 1.4074, 2.4207, 4.5564, 9.0822", \
+                        "0.63676, 0.72460, 0.93489, 1.4078, 2.4209, 4.5566, 9.0820", \
+                        "0.63756, 0.72525, 0.93577, 1.4086, 2.4215, 4.5566, 9.0822");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017275, 0.018845, 0.023025, 0.034110, 0.063673, 0.14127, 0.32943", \
-                        "0.017307, 0.018862, 0.023030, 0.034130, 0.063714, 0.14133, 0.32953", \
-                        "0.017407, 0.018916, 0.023061, 0.034201, 0.063875, 0.14156, 0.32988", \
-                        "0.017820, 0.019320, 0.023464, 0.034698, 0.064563, 0.14244, 0.33103", \
-                        "0.020193, 0.021689, 0.025766, 0.036959, 0.066902, 0.14503, 0.33418", \
-                        "0.026034, 0.027463, 0.031473, 0.042570, 0.072456, 0.15092, 0.34137", \
-                        "0.038109, 0.039486, 0.043389, 0.054473, 0.084592, 0.16380, 0.35734");
+                    values ("0.018244, 0.019800, 0.023940, 0.034970, 0.064498, 0.14198, 0.32980", \
+                        "0.018253, 0.019805, 0.023949, 0.034999, 0.064547, 0.14205, 0.32991", \
+                        "0.018299, 0.019830, 0.023976, 0.035091, 0.064730, 0.14230, 0.33027", \
+                        "0.018684, 0.020226, 0.024403, 0.035634, 0.065460, 0.14320, 0.33143", \
+                        "0.021042, 0.022569, 0.026708, 0.037919, 0.067836, 0.14583, 0.33460", \
+                        "0.026756, 0.028262, 0.032363, 0.043515, 0.073406, 0.15175, 0.34184", \
+                        "0.038623, 0.040114, 0.044172, 0.055371, 0.085533, 0.16468, 0.35787");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0096035, 0.0085901, 0.0057982, -0.0017815, -0.022110, -0.076523, -0.22180", \
-                        "0.0095491, 0.0085351, 0.0057456, -0.0018306, -0.022159, -0.076566, -0.22185", \
-                        "0.0094670, 0.0084575, 0.0056747, -0.0018901, -0.022208, -0.076608, -0.22189", \
-                        "0.0093628, 0.0083542, 0.0055869, -0.0019484, -0.022248, -0.076627, -0.22190", \
-                        "0.0092490, 0.0082360, 0.0054888, -0.0020143, -0.022267, -0.076614, -0.22187", \
-                        "0.0092459, 0.0082205, 0.0054578, -0.0020223, -0.022232, -0.076526, -0.22175", \
-                        "0.0095135, 0.0084798, 0.0056902, -0.0018147, -0.022003, -0.076231, -0.22141");
+                    values ("0.010236, 0.0091957, 0.0063802, -0.0012075, -0.021542, -0.075920, -0.22115", \
+                        "0.010179, 0.0091427, 0.0063306, -0.0012564, -0.021589, -0.075964, -0.22119", \
+                        "0.010100, 0.0090663, 0.0062607, -0.0013163, -0.021639, -0.076009, -0.22124", \
+                        "0.0099978, 0.0089696, 0.0061803, -0.0013730, -0.021679, -0.076032, -0.22125", \
+                        "0.0098761, 0.0088559, 0.0060840, -0.0014343, -0.021697, -0.076022, -0.22122", \
+                        "0.0098684, 0.0088344, 0.0060615, -0.0014375, -0.021661, -0.075940, -0.22111", \
+                        "0.010129, 0.0090859, 0.0062905, -0.0012256, -0.021428, -0.075652, -0.22079");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17663, 0.20435, 0.27660, 0.46464, 0.95955, 2.2754, 5.7860", \
-                        "0.18196, 0.20952, 0.28161, 0.46967, 0.96486, 2.2810, 5.7918", \
-                        "0.19422, 0.22148, 0.29318, 0.48150, 0.97749, 2.2943, 5.8055", \
-                        "0.22508, 0.25199, 0.32322, 0.51146, 1.0083, 2.3262, 5.8381", \
-                        "0.29149, 0.31769, 0.38783, 0.57490, 1.0716, 2.3903, 5.9031", \
-                        "0.42096, 0.44676, 0.51633, 0.70299, 1.1998, 2.5195, 6.0335", \
-                        "0.67755, 0.70252, 0.77112, 0.95965, 1.4636, 2.7918, 6.3114");
+                    values ("0.19232, 0.21972, 0.29157, 0.47939, 0.97435, 2.2903, 5.8009", \
+                        "0.19761, 0.22488, 0.29656, 0.48438, 0.97960, 2.2958, 5.8067", \
+                        "0.20987, 0.23692, 0.30834, 0.49633, 0.99224, 2.3091, 5.8204", \
+                        "0.24084, 0.26759, 0.33866, 0.52654, 1.0231, 2.3410, 5.8529", \
+                        "0.30674, 0.33301, 0.40314, 0.59005, 1.0864, 2.4050, 5.9178", \
+                        "0.43488, 0.46112, 0.53111, 0.71792, 1.2146, 2.5342, 6.0482", \
+                        "0.68864, 0.71455, 0.78442, 0.97391, 1.4782, 2.8063, 6.3259");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63625, 0.72295, 0.92619, 1.3843, 2.3891, 4.5767, 9.3871", \
-                        "0.64101, 0.72787, 0.93148, 1.3899, 2.3949, 4.5826, 9.3930", \
-                        "0.65343, 0.74074, 0.94542, 1.4050, 2.4106, 4.5985, 9.4090", \
-                        "0.68901, 0.77737, 0.98440, 1.4466, 2.4539, 4.6424, 9.4530", \
-                        "0.79006, 0.87956, 1.0898, 1.5565, 2.5670, 4.7568, 9.5680", \
-                        "1.0538, 1.1437, 1.3557, 1.8267, 2.8421, 5.0349, 9.8466", \
-                        "1.6873, 1.7781, 1.9917, 2.4661, 3.4871, 5.6855, 10.501");
+                    values ("0.67434, 0.75347, 0.94483, 1.3856, 2.3635, 4.5061, 9.2344", \
+                        "0.67926, 0.75856, 0.95028, 1.3913, 2.3695, 4.5121, 9.2405", \
+                        "0.69256, 0.77234, 0.96490, 1.4069, 2.3856, 4.5285, 9.2569", \
+                        "0.73045, 0.81121, 1.0056, 1.4496, 2.4297, 4.5732, 9.3018", \
+                        "0.83397, 0.91602, 1.1133, 1.5610, 2.5438, 4.6884, 9.4177", \
+                        "1.0990, 1.1818, 1.3809, 1.8325, 2.8197, 4.9671, 9.6967", \
+                        "1.7345, 1.8180, 2.0187, 2.4735, 3.4659, 5.6184, 10.351");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11519, 0.14825, 0.23739, 0.47532, 1.1113, 2.8099, 7.3458", \
-                        "0.11524, 0.14823, 0.23733, 0.47531, 1.1113, 2.8098, 7.3458", \
-                        "0.11520, 0.14833, 0.23742, 0.47526, 1.1112, 2.8099, 7.3458", \
-                        "0.11487, 0.14852, 0.23732, 0.47530, 1.1113, 2.8099, 7.3458", \
-                        "0.11511, 0.14826, 0.23743, 0.47526, 1.1113, 2.8098, 7.3457", \
-                        "0.11736, 0.15016, 0.23873, 0.47591, 1.1114, 2.8099, 7.3458", \
-                        "0.11931, 0.15211, 0.24074, 0.47859, 1.1129, 2.8099, 7.3459");
+                    values ("0.13872, 0.17196, 0.26102, 0.49896, 1.1350, 2.8335, 7.3695", \
+                        "0.13844, 0.17195, 0.26102, 0.49902, 1.1350, 2.8336, 7.3695", \
+                        "0.13845, 0.17203, 0.26099, 0.49903, 1.1350, 2.8336, 7.3695", \
+                        "0.13853, 0.17211, 0.26100, 0.49898, 1.1350, 2.8336, 7.3695", \
+                        "0.13865, 0.17211, 0.26104, 0.49908, 1.1350, 2.8335, 7.3695", \
+                        "0.14068, 0.17376, 0.26243, 0.49950, 1.1350, 2.8336, 7.3695", \
+                        "0.14258, 0.17542, 0.26450, 0.50234, 1.1367, 2.8337, 7.3696");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.59286, 0.68857, 0.91365, 1.4099, 2.4583, 4.6493, 9.2701", \
-                        "0.59318, 0.68827, 0.91382, 1.4100, 2.4581, 4.6491, 9.2702", \
-                        "0.59300, 0.68854, 0.91365, 1.4101, 2.4583, 4.6491, 9.2701", \
-                        "0.59315, 0.68856, 0.91377, 1.4100, 2.4582, 4.6492, 9.2701", \
-                        "0.59335, 0.68863, 0.91401, 1.4102, 2.4582, 4.6492, 9.2700", \
-                        "0.59314, 0.68890, 0.91425, 1.4104, 2.4584, 4.6492, 9.2701", \
-                        "0.59382, 0.68940, 0.91485, 1.4110, 2.4589, 4.6494, 9.2698");
+                    values ("0.63646, 0.72359, 0.93401, 1.4070, 2.4206, 4.5564, 9.0821", \
+                        "0.63607, 0.72356, 0.93404, 1.4070, 2.4204, 4.5565, 9.0822", \
+                        "0.63627, 0.72365, 0.93419, 1.4071, 2.4206, 4.5564, 9.0821", \
+                        "0.63619, 0.72386, 0.93440, 1.4072, 2.4206, 4.5565, 9.0821", \
+                        "0.63687, 0.72440, 0.93463, 1.4074, 2.4207, 4.5564, 9.0822", \
+                        "0.63676, 0.72460, 0.93489, 1.4078, 2.4209, 4.5566, 9.0820", \
+                        "0.63756, 0.72525, 0.93577, 1.4086, 2.4215, 4.5566, 9.0822");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23859, 0.26774, 0.34396, 0.54337, 1.0704, 2.4742, 6.2219", \
-                        "0.24393, 0.27293, 0.34906, 0.54856, 1.0757, 2.4797, 6.2274", \
-                        "0.25624, 0.28483, 0.36057, 0.56031, 1.0883, 2.4929, 6.2408", \
-                        "0.28534, 0.31370, 0.38908, 0.58932, 1.1191, 2.5254, 6.2741", \
-                        "0.36074, 0.38877, 0.46333, 0.66277, 1.1930, 2.6010, 6.3509", \
-                        "0.52352, 0.55083, 0.62424, 0.82224, 1.3514, 2.7601, 6.5117", \
-                        "0.85593, 0.88232, 0.95484, 1.1544, 1.6887, 3.1027, 6.8587");
+                    values ("0.25553, 0.28418, 0.35951, 0.55778, 1.0839, 2.4874, 6.2349", \
+                        "0.26072, 0.28929, 0.36460, 0.56307, 1.0894, 2.4929, 6.2404", \
+                        "0.27250, 0.30082, 0.37605, 0.57499, 1.1022, 2.5063, 6.2539", \
+                        "0.30115, 0.32944, 0.40468, 0.60443, 1.1335, 2.5390, 6.2873", \
+                        "0.37607, 0.40410, 0.47878, 0.67802, 1.2077, 2.6149, 6.3643", \
+                        "0.53705, 0.56479, 0.63876, 0.83703, 1.3660, 2.7742, 6.5252", \
+                        "0.86599, 0.89346, 0.96751, 1.1682, 1.7029, 3.1168, 6.8724");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.61932, 0.70556, 0.90867, 1.3678, 2.3744, 4.5635, 9.3750", \
-                        "0.62531, 0.71164, 0.91488, 1.3740, 2.3805, 4.5696, 9.3812", \
-                        "0.63903, 0.72604, 0.93033, 1.3902, 2.3970, 4.5862, 9.3977", \
-                        "0.67591, 0.76434, 0.97140, 1.4338, 2.4418, 4.6313, 9.4430", \
-                        "0.77894, 0.86862, 1.0789, 1.5457, 2.5564, 4.7468, 9.5588", \
-                        "1.0450, 1.1348, 1.3468, 1.8177, 2.8328, 5.0255, 9.8375", \
-                        "1.6798, 1.7704, 1.9839, 2.4582, 3.4792, 5.6771, 10.492");
+                    values ("0.65503, 0.73419, 0.92608, 1.3684, 2.3488, 4.4936, 9.2236", \
+                        "0.66136, 0.74056, 0.93245, 1.3747, 2.3550, 4.4998, 9.2298", \
+                        "0.67617, 0.75589, 0.94848, 1.3912, 2.3716, 4.5164, 9.2464", \
+                        "0.71524, 0.79622, 0.99088, 1.4354, 2.4166, 4.5616, 9.2917", \
+                        "0.82071, 0.90302, 1.1005, 1.5484, 2.5316, 4.6772, 9.4075", \
+                        "1.0885, 1.1712, 1.3704, 1.8219, 2.8089, 4.9563, 9.6865", \
+                        "1.7256, 1.8090, 2.0096, 2.4643, 3.4565, 5.6088, 10.342");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12325, 0.15645, 0.24526, 0.48385, 1.1228, 2.8298, 7.3888", \
-                        "0.12351, 0.15660, 0.24533, 0.48392, 1.1228, 2.8298, 7.3888", \
-                        "0.12358, 0.15634, 0.24536, 0.48389, 1.1228, 2.8299, 7.3888", \
-                        "0.12358, 0.15653, 0.24545, 0.48397, 1.1228, 2.8298, 7.3887", \
-                        "0.12341, 0.15637, 0.24532, 0.48394, 1.1228, 2.8299, 7.3887", \
-                        "0.12491, 0.15777, 0.24591, 0.48410, 1.1228, 2.8298, 7.3888", \
-                        "0.12710, 0.15993, 0.24797, 0.48617, 1.1232, 2.8300, 7.3889");
+                    values ("0.14707, 0.18044, 0.26932, 0.50807, 1.1470, 2.8540, 7.4130", \
+                        "0.14727, 0.18027, 0.26939, 0.50809, 1.1470, 2.8540, 7.4129", \
+                        "0.14724, 0.18046, 0.26924, 0.50805, 1.1470, 2.8540, 7.4130", \
+                        "0.14712, 0.18053, 0.26933, 0.50800, 1.1470, 2.8540, 7.4130", \
+                        "0.14706, 0.18022, 0.26950, 0.50813, 1.1470, 2.8540, 7.4129", \
+                        "0.14839, 0.18155, 0.26989, 0.50825, 1.1469, 2.8540, 7.4130", \
+                        "0.15071, 0.18358, 0.27187, 0.51017, 1.1474, 2.8540, 7.4131");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.59017, 0.68585, 0.91099, 1.4077, 2.4563, 4.6475, 9.2687", \
-                        "0.58998, 0.68547, 0.91098, 1.4079, 2.4564, 4.6476, 9.2687", \
-                        "0.58993, 0.68547, 0.91127, 1.4079, 2.4564, 4.6475, 9.2688", \
-                        "0.58990, 0.68565, 0.91124, 1.4078, 2.4564, 4.6476, 9.2687", \
-                        "0.58983, 0.68588, 0.91137, 1.4078, 2.4564, 4.6475, 9.2685", \
-                        "0.58992, 0.68602, 0.91154, 1.4080, 2.4565, 4.6474, 9.2687", \
-                        "0.59039, 0.68650, 0.91209, 1.4085, 2.4568, 4.6478, 9.2686");
+                    values ("0.63327, 0.72095, 0.93176, 1.4050, 2.4187, 4.5548, 9.0808", \
+                        "0.63323, 0.72132, 0.93170, 1.4051, 2.4189, 4.5548, 9.0806", \
+                        "0.63367, 0.72088, 0.93172, 1.4050, 2.4189, 4.5548, 9.0808", \
+                        "0.63336, 0.72097, 0.93182, 1.4050, 2.4188, 4.5548, 9.0806", \
+                        "0.63369, 0.72144, 0.93203, 1.4051, 2.4187, 4.5547, 9.0806", \
+                        "0.63361, 0.72144, 0.93233, 1.4053, 2.4188, 4.5548, 9.0807", \
+                        "0.63461, 0.72254, 0.93300, 1.4060, 2.4193, 4.5549, 9.0807");
                 }
             }
         }

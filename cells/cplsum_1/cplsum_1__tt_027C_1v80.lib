@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0078187;
-            rise_capacitance : 0.0048143;
-            fall_capacitance : 0.010823;
+            capacitance : 0.0082957;
+            rise_capacitance : 0.0052863;
+            fall_capacitance : 0.011305;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010167;
-            rise_capacitance : 0.0010163;
-            fall_capacitance : 0.0010172;
+            capacitance : 0.0010395;
+            rise_capacitance : 0.0010400;
+            fall_capacitance : 0.0010389;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057939;
-            rise_capacitance : 0.00057973;
-            fall_capacitance : 0.00057905;
+            capacitance : 0.00057461;
+            rise_capacitance : 0.00057418;
+            fall_capacitance : 0.00057505;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.065400;
+            max_capacitance : 0.064818;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16269, 0.18087, 0.22742, 0.34533, 0.64560, 1.4324, 3.5253", \
-                        "0.16674, 0.18488, 0.23140, 0.34927, 0.64963, 1.4364, 3.5294", \
-                        "0.17624, 0.19431, 0.24053, 0.35797, 0.65849, 1.4457, 3.5389", \
-                        "0.19798, 0.21568, 0.26107, 0.37762, 0.67858, 1.4672, 3.5612", \
-                        "0.24977, 0.26745, 0.31251, 0.42817, 0.72905, 1.5194, 3.6151", \
-                        "0.40748, 0.43038, 0.48278, 0.59174, 0.85548, 1.6378, 3.7367", \
-                        "0.75438, 0.78731, 0.86421, 1.0256, 1.3294, 2.0306, 4.0068");
+                    values ("0.17531, 0.19312, 0.23909, 0.35606, 0.65483, 1.4402, 3.5323", \
+                        "0.17935, 0.19714, 0.24307, 0.36010, 0.65906, 1.4444, 3.5365", \
+                        "0.18884, 0.20648, 0.25204, 0.36868, 0.66812, 1.4540, 3.5462", \
+                        "0.20946, 0.22672, 0.27149, 0.38737, 0.68776, 1.4755, 3.5686", \
+                        "0.26030, 0.27751, 0.32197, 0.43704, 0.73757, 1.5276, 3.6225", \
+                        "0.41972, 0.44149, 0.49206, 0.59913, 0.86244, 1.6458, 3.7444", \
+                        "0.77513, 0.80639, 0.88037, 1.0376, 1.3378, 2.0381, 4.0146");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15471, 0.16776, 0.19946, 0.27490, 0.45573, 0.89286, 1.9539", \
-                        "0.15919, 0.17222, 0.20392, 0.27941, 0.46024, 0.89740, 1.9582", \
-                        "0.17128, 0.18433, 0.21602, 0.29155, 0.47238, 0.90955, 1.9704", \
-                        "0.20214, 0.21508, 0.24677, 0.32242, 0.50338, 0.94064, 2.0016", \
-                        "0.27113, 0.28403, 0.31571, 0.39173, 0.57326, 1.0109, 2.0721", \
-                        "0.39143, 0.40444, 0.43642, 0.51370, 0.69835, 1.1386, 2.2024", \
-                        "0.60274, 0.61594, 0.64821, 0.72454, 0.90856, 1.3582, 2.4319");
+                    values ("0.16429, 0.17653, 0.20675, 0.28007, 0.45821, 0.89151, 1.9453", \
+                        "0.16879, 0.18106, 0.21130, 0.28467, 0.46280, 0.89605, 1.9498", \
+                        "0.18099, 0.19327, 0.22359, 0.29701, 0.47512, 0.90835, 1.9621", \
+                        "0.21186, 0.22414, 0.25456, 0.32820, 0.50643, 0.93968, 1.9932", \
+                        "0.28067, 0.29295, 0.32351, 0.39773, 0.57653, 1.0100, 2.0636", \
+                        "0.40193, 0.41430, 0.44506, 0.52013, 0.70153, 1.1371, 2.1927", \
+                        "0.61460, 0.62722, 0.65848, 0.73299, 0.91364, 1.3560, 2.4196");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075754, 0.093850, 0.14215, 0.27187, 0.62063, 1.5534, 4.0444", \
-                        "0.075886, 0.093620, 0.14210, 0.27185, 0.62072, 1.5532, 4.0444", \
-                        "0.075803, 0.093828, 0.14215, 0.27195, 0.62073, 1.5534, 4.0445", \
-                        "0.075660, 0.093816, 0.14199, 0.27197, 0.62070, 1.5533, 4.0445", \
-                        "0.077161, 0.094662, 0.14219, 0.27188, 0.62074, 1.5533, 4.0444", \
-                        "0.10326, 0.12137, 0.16261, 0.27482, 0.62080, 1.5534, 4.0444", \
-                        "0.13806, 0.16324, 0.22368, 0.34773, 0.63062, 1.5541, 4.0446");
+                    values ("0.088584, 0.10681, 0.15519, 0.28521, 0.63391, 1.5665, 4.0578", \
+                        "0.088595, 0.10697, 0.15525, 0.28523, 0.63382, 1.5665, 4.0578", \
+                        "0.088918, 0.10680, 0.15518, 0.28525, 0.63389, 1.5666, 4.0576", \
+                        "0.088960, 0.10680, 0.15517, 0.28522, 0.63390, 1.5665, 4.0578", \
+                        "0.089916, 0.10759, 0.15534, 0.28507, 0.63401, 1.5666, 4.0577", \
+                        "0.11850, 0.13544, 0.17463, 0.28697, 0.63397, 1.5667, 4.0579", \
+                        "0.15728, 0.18218, 0.23921, 0.36019, 0.64276, 1.5668, 4.0577");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066262, 0.078796, 0.11067, 0.18801, 0.36692, 0.77539, 1.7292", \
-                        "0.066276, 0.078794, 0.11067, 0.18804, 0.36692, 0.77537, 1.7293", \
-                        "0.066499, 0.078944, 0.11086, 0.18816, 0.36697, 0.77536, 1.7293", \
-                        "0.070169, 0.082107, 0.11201, 0.18803, 0.36692, 0.77536, 1.7293", \
-                        "0.082130, 0.093999, 0.12389, 0.19314, 0.36700, 0.77543, 1.7292", \
-                        "0.11068, 0.12259, 0.15079, 0.21831, 0.38136, 0.77718, 1.7303", \
-                        "0.16913, 0.18380, 0.21674, 0.28369, 0.43437, 0.81092, 1.7395");
+                    values ("0.073850, 0.085963, 0.11694, 0.19262, 0.36894, 0.77354, 1.7209", \
+                        "0.073931, 0.086027, 0.11711, 0.19280, 0.36902, 0.77353, 1.7209", \
+                        "0.074951, 0.086996, 0.11770, 0.19308, 0.36918, 0.77358, 1.7210", \
+                        "0.079679, 0.091680, 0.12058, 0.19293, 0.36911, 0.77353, 1.7210", \
+                        "0.089874, 0.10203, 0.13225, 0.20114, 0.36912, 0.77352, 1.7209", \
+                        "0.11744, 0.12915, 0.15737, 0.22528, 0.38754, 0.77500, 1.7218", \
+                        "0.17650, 0.19103, 0.22328, 0.28997, 0.43895, 0.81541, 1.7297");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026505, 0.029085, 0.035727, 0.053227, 0.10114, 0.22608, 0.55735", \
-                        "0.026600, 0.029149, 0.035716, 0.053044, 0.10098, 0.22593, 0.55720", \
-                        "0.027388, 0.029878, 0.036379, 0.053204, 0.10089, 0.22594, 0.55725", \
-                        "0.030353, 0.032808, 0.039230, 0.056039, 0.10184, 0.22717, 0.55870", \
-                        "0.037991, 0.040695, 0.047499, 0.064650, 0.10890, 0.23250, 0.56444", \
-                        "0.054196, 0.057508, 0.065674, 0.084969, 0.13088, 0.24819, 0.57951", \
-                        "0.089794, 0.093832, 0.10377, 0.12709, 0.17955, 0.30137, 0.61415");
+                    values ("0.028132, 0.030693, 0.037373, 0.054901, 0.10249, 0.22713, 0.55821", \
+                        "0.028172, 0.030688, 0.037289, 0.054716, 0.10237, 0.22702, 0.55820", \
+                        "0.028995, 0.031446, 0.037897, 0.054782, 0.10228, 0.22703, 0.55813", \
+                        "0.032068, 0.034472, 0.040836, 0.057607, 0.10309, 0.22824, 0.55955", \
+                        "0.039856, 0.042473, 0.049189, 0.066234, 0.11047, 0.23351, 0.56529", \
+                        "0.056350, 0.059565, 0.067567, 0.086676, 0.13248, 0.24978, 0.58039", \
+                        "0.092802, 0.096701, 0.10640, 0.12938, 0.18146, 0.30306, 0.61508");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022140, 0.020880, 0.017420, 0.0079244, -0.017680, -0.086466, -0.27014", \
-                        "0.021882, 0.020629, 0.017185, 0.0076992, -0.017942, -0.086734, -0.27039", \
-                        "0.021582, 0.020330, 0.016889, 0.0074058, -0.018285, -0.087035, -0.27072", \
-                        "0.021350, 0.020088, 0.016635, 0.0071690, -0.018471, -0.087209, -0.27088", \
-                        "0.021273, 0.019991, 0.016525, 0.0070849, -0.018514, -0.087209, -0.27087", \
-                        "0.021757, 0.020444, 0.016940, 0.0074894, -0.018072, -0.086741, -0.27035", \
-                        "0.023521, 0.022169, 0.018594, 0.0090870, -0.016473, -0.085093, -0.26871");
+                    values ("0.024004, 0.022695, 0.019176, 0.0095673, -0.016214, -0.084984, -0.26873", \
+                        "0.023749, 0.022473, 0.018941, 0.0093338, -0.016448, -0.085297, -0.26897", \
+                        "0.023467, 0.022182, 0.018667, 0.0090807, -0.016708, -0.085516, -0.26928", \
+                        "0.023233, 0.021949, 0.018446, 0.0088845, -0.016885, -0.085713, -0.26944", \
+                        "0.023118, 0.021828, 0.018333, 0.0088327, -0.016869, -0.085663, -0.26939", \
+                        "0.023540, 0.022226, 0.018714, 0.0092400, -0.016381, -0.085149, -0.26884", \
+                        "0.025246, 0.023901, 0.020331, 0.010822, -0.014755, -0.083447, -0.26716");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16269, 0.18087, 0.22742, 0.34533, 0.64560, 1.4324, 3.5253", \
-                        "0.16674, 0.18488, 0.23140, 0.34927, 0.64963, 1.4364, 3.5294", \
-                        "0.17624, 0.19431, 0.24053, 0.35797, 0.65849, 1.4457, 3.5389", \
-                        "0.19798, 0.21568, 0.26107, 0.37762, 0.67858, 1.4672, 3.5612", \
-                        "0.24977, 0.26745, 0.31251, 0.42817, 0.72905, 1.5194, 3.6151", \
-                        "0.35574, 0.37468, 0.42211, 0.54118, 0.84464, 1.6378, 3.7367", \
-                        "0.56784, 0.58893, 0.64083, 0.76841, 1.0871, 1.8967, 4.0068");
+                    values ("0.17531, 0.19312, 0.23909, 0.35606, 0.65483, 1.4402, 3.5323", \
+                        "0.17935, 0.19714, 0.24307, 0.36010, 0.65906, 1.4444, 3.5365", \
+                        "0.18884, 0.20648, 0.25204, 0.36868, 0.66812, 1.4540, 3.5462", \
+                        "0.20946, 0.22672, 0.27149, 0.38737, 0.68776, 1.4755, 3.5686", \
+                        "0.26030, 0.27751, 0.32197, 0.43704, 0.73757, 1.5276, 3.6225", \
+                        "0.36801, 0.38627, 0.43266, 0.55024, 0.85293, 1.6458, 3.7444", \
+                        "0.58239, 0.60262, 0.65340, 0.77961, 1.0966, 1.9049, 4.0146");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15471, 0.16776, 0.19946, 0.27490, 0.45573, 0.89286, 1.9539", \
-                        "0.15919, 0.17222, 0.20392, 0.27941, 0.46024, 0.89740, 1.9582", \
-                        "0.17128, 0.18433, 0.21602, 0.29155, 0.47238, 0.90955, 1.9704", \
-                        "0.20214, 0.21508, 0.24677, 0.32242, 0.50338, 0.94064, 2.0016", \
-                        "0.27113, 0.28403, 0.31571, 0.39173, 0.57326, 1.0109, 2.0721", \
-                        "0.39143, 0.40444, 0.43642, 0.51370, 0.69835, 1.1386, 2.2024", \
-                        "0.60274, 0.61594, 0.64821, 0.72454, 0.90856, 1.3582, 2.4319");
+                    values ("0.16429, 0.17653, 0.20675, 0.28007, 0.45821, 0.89151, 1.9453", \
+                        "0.16879, 0.18106, 0.21130, 0.28467, 0.46280, 0.89605, 1.9498", \
+                        "0.18099, 0.19327, 0.22359, 0.29701, 0.47512, 0.90835, 1.9621", \
+                        "0.21186, 0.22414, 0.25456, 0.32820, 0.50643, 0.93968, 1.9932", \
+                        "0.28067, 0.29295, 0.32351, 0.39773, 0.57653, 1.0100, 2.0636", \
+                        "0.40193, 0.41430, 0.44506, 0.52013, 0.70153, 1.1371, 2.1927", \
+                        "0.61460, 0.62722, 0.65848, 0.73299, 0.91364, 1.3560, 2.4196");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075754, 0.093850, 0.14215, 0.27187, 0.62063, 1.5534, 4.0444", \
-                        "0.075886, 0.093620, 0.14210, 0.27185, 0.62072, 1.5532, 4.0444", \
-                        "0.075803, 0.093828, 0.14215, 0.27195, 0.62073, 1.5534, 4.0445", \
-                        "0.075660, 0.093816, 0.14199, 0.27197, 0.62070, 1.5533, 4.0445", \
-                        "0.077161, 0.094662, 0.14219, 0.27188, 0.62074, 1.5533, 4.0444", \
-                        "0.081488, 0.099072, 0.14611, 0.27482, 0.62080, 1.5534, 4.0444", \
-                        "0.086897, 0.10407, 0.15132, 0.27954, 0.62661, 1.5541, 4.0446");
+                    values ("0.088584, 0.10681, 0.15519, 0.28521, 0.63391, 1.5665, 4.0578", \
+                        "0.088595, 0.10697, 0.15525, 0.28523, 0.63382, 1.5665, 4.0578", \
+                        "0.088918, 0.10680, 0.15518, 0.28525, 0.63389, 1.5666, 4.0576", \
+                        "0.088960, 0.10680, 0.15517, 0.28522, 0.63390, 1.5665, 4.0578", \
+                        "0.089916, 0.10759, 0.15534, 0.28507, 0.63401, 1.5666, 4.0577", \
+                        "0.093678, 0.11100, 0.15821, 0.28697, 0.63397, 1.5667, 4.0579", \
+                        "0.099797, 0.11690, 0.16370, 0.29181, 0.63869, 1.5668, 4.0577");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066262, 0.078796, 0.11067, 0.18801, 0.36692, 0.77539, 1.7292", \
-                        "0.066276, 0.078794, 0.11067, 0.18801, 0.36692, 0.77537, 1.7293", \
-                        "0.066276, 0.078785, 0.11067, 0.18801, 0.36692, 0.77536, 1.7293", \
-                        "0.066297, 0.078826, 0.11069, 0.18803, 0.36692, 0.77536, 1.7293", \
-                        "0.067377, 0.079617, 0.11114, 0.18820, 0.36700, 0.77543, 1.7292", \
-                        "0.072358, 0.084019, 0.11463, 0.19185, 0.37054, 0.77718, 1.7303", \
-                        "0.082342, 0.092753, 0.12067, 0.19348, 0.37245, 0.78883, 1.7395");
+                    values ("0.073850, 0.085963, 0.11694, 0.19257, 0.36890, 0.77354, 1.7208", \
+                        "0.073879, 0.085934, 0.11693, 0.19255, 0.36890, 0.77353, 1.7208", \
+                        "0.073877, 0.085966, 0.11691, 0.19255, 0.36892, 0.77351, 1.7210", \
+                        "0.073904, 0.086011, 0.11695, 0.19254, 0.36890, 0.77347, 1.7208", \
+                        "0.074883, 0.086719, 0.11734, 0.19272, 0.36895, 0.77352, 1.7209", \
+                        "0.079618, 0.090801, 0.12031, 0.19525, 0.37158, 0.77500, 1.7218", \
+                        "0.089701, 0.099912, 0.12701, 0.19761, 0.37276, 0.78357, 1.7297");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.094829, 0.10977, 0.14862, 0.24869, 0.50944, 1.1999, 3.0405", \
-                        "0.10071, 0.11553, 0.15415, 0.25406, 0.51493, 1.2057, 3.0464", \
-                        "0.11481, 0.12939, 0.16762, 0.26735, 0.52853, 1.2197, 3.0608", \
-                        "0.15004, 0.16438, 0.20217, 0.30157, 0.56311, 1.2550, 3.0966", \
-                        "0.23570, 0.25056, 0.28858, 0.38797, 0.64963, 1.3423, 3.1849", \
-                        "0.40748, 0.43038, 0.48278, 0.59174, 0.85548, 1.5495, 3.3935", \
-                        "0.75438, 0.78731, 0.86421, 1.0256, 1.3294, 2.0306, 3.8778");
+                    values ("0.10075, 0.11559, 0.15459, 0.25553, 0.51743, 1.2087, 3.0497", \
+                        "0.10660, 0.12126, 0.15989, 0.26052, 0.52254, 1.2142, 3.0554", \
+                        "0.12095, 0.13535, 0.17346, 0.27350, 0.53558, 1.2278, 3.0695", \
+                        "0.15674, 0.17089, 0.20846, 0.30779, 0.56962, 1.2625, 3.1050", \
+                        "0.24332, 0.25770, 0.29541, 0.39454, 0.65605, 1.3493, 3.1927", \
+                        "0.41972, 0.44149, 0.49206, 0.59913, 0.86244, 1.5562, 3.4006", \
+                        "0.77513, 0.80639, 0.88037, 1.0376, 1.3378, 2.0381, 3.8849");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082734, 0.095327, 0.12646, 0.20158, 0.38257, 0.82016, 1.8816", \
-                        "0.078198, 0.090958, 0.12227, 0.19761, 0.37876, 0.81654, 1.8780", \
-                        "0.073129, 0.086080, 0.11767, 0.19331, 0.37469, 0.81259, 1.8741", \
-                        "0.069796, 0.083239, 0.11455, 0.18978, 0.37102, 0.80861, 1.8699", \
-                        "0.059757, 0.075179, 0.11066, 0.18971, 0.36885, 0.80467, 1.8639", \
-                        "0.029588, 0.048382, 0.091148, 0.18024, 0.37357, 0.80749, 1.8628", \
-                        "-0.065898, -0.039549, 0.019803, 0.13644, 0.36022, 0.83169, 1.8884");
+                    values ("0.091796, 0.10403, 0.13449, 0.20856, 0.38777, 0.82199, 1.8765", \
+                        "0.087771, 0.10013, 0.13076, 0.20506, 0.38447, 0.81887, 1.8733", \
+                        "0.083190, 0.095694, 0.12666, 0.20137, 0.38115, 0.81583, 1.8706", \
+                        "0.079403, 0.092634, 0.12368, 0.19855, 0.37865, 0.81367, 1.8685", \
+                        "0.068391, 0.083435, 0.11854, 0.19780, 0.37757, 0.81219, 1.8667", \
+                        "0.039248, 0.057115, 0.098680, 0.18689, 0.38041, 0.81644, 1.8700", \
+                        "-0.051979, -0.027792, 0.028966, 0.14343, 0.36562, 0.83715, 1.8984");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064401, 0.082428, 0.13064, 0.25829, 0.59916, 1.5098, 3.9415", \
-                        "0.064451, 0.082489, 0.13061, 0.25834, 0.59914, 1.5098, 3.9416", \
-                        "0.064557, 0.082494, 0.13061, 0.25837, 0.59912, 1.5098, 3.9416", \
-                        "0.064635, 0.082522, 0.13062, 0.25834, 0.59911, 1.5097, 3.9415", \
-                        "0.072916, 0.088435, 0.13225, 0.25838, 0.59925, 1.5098, 3.9416", \
-                        "0.10326, 0.12137, 0.16261, 0.26988, 0.59935, 1.5099, 3.9417", \
-                        "0.13806, 0.16324, 0.22368, 0.34773, 0.63062, 1.5100, 3.9417");
+                    values ("0.076114, 0.094394, 0.14267, 0.27080, 0.61178, 1.5224, 3.9541", \
+                        "0.076160, 0.094491, 0.14289, 0.27097, 0.61185, 1.5223, 3.9541", \
+                        "0.076296, 0.094344, 0.14290, 0.27094, 0.61188, 1.5224, 3.9541", \
+                        "0.076548, 0.094694, 0.14305, 0.27100, 0.61172, 1.5224, 3.9542", \
+                        "0.084406, 0.10002, 0.14419, 0.27106, 0.61188, 1.5225, 3.9542", \
+                        "0.11850, 0.13544, 0.17463, 0.28206, 0.61180, 1.5225, 3.9541", \
+                        "0.15728, 0.18218, 0.23921, 0.36019, 0.64276, 1.5225, 3.9543");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065348, 0.078100, 0.11033, 0.18793, 0.36685, 0.77529, 1.7292", \
-                        "0.066002, 0.078547, 0.11058, 0.18804, 0.36691, 0.77530, 1.7292", \
-                        "0.066499, 0.078944, 0.11086, 0.18816, 0.36697, 0.77533, 1.7293", \
-                        "0.070169, 0.082107, 0.11201, 0.18690, 0.36636, 0.77506, 1.7290", \
-                        "0.082130, 0.093999, 0.12389, 0.19314, 0.36392, 0.77268, 1.7278", \
-                        "0.11068, 0.12259, 0.15079, 0.21831, 0.38136, 0.76971, 1.7226", \
-                        "0.16913, 0.18380, 0.21674, 0.28369, 0.43437, 0.81092, 1.7192");
+                    values ("0.073289, 0.085544, 0.11676, 0.19262, 0.36894, 0.77347, 1.7209", \
+                        "0.073931, 0.086027, 0.11711, 0.19280, 0.36902, 0.77349, 1.7209", \
+                        "0.074951, 0.086996, 0.11770, 0.19308, 0.36918, 0.77358, 1.7210", \
+                        "0.079679, 0.091680, 0.12058, 0.19293, 0.36911, 0.77353, 1.7210", \
+                        "0.089874, 0.10203, 0.13225, 0.20114, 0.36912, 0.77261, 1.7205", \
+                        "0.11744, 0.12915, 0.15737, 0.22528, 0.38754, 0.77415, 1.7184", \
+                        "0.17650, 0.19103, 0.22328, 0.28997, 0.43895, 0.81541, 1.7235");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14362, 0.16159, 0.20734, 0.32283, 0.62019, 1.4054, 3.4977", \
-                        "0.14817, 0.16608, 0.21174, 0.32717, 0.62467, 1.4100, 3.5024", \
-                        "0.16011, 0.17783, 0.22300, 0.33819, 0.63614, 1.4220, 3.5147", \
-                        "0.19125, 0.20857, 0.25306, 0.36770, 0.66632, 1.4535, 3.5471", \
-                        "0.26333, 0.28066, 0.32499, 0.43912, 0.73757, 1.5259, 3.6208", \
-                        "0.41192, 0.43042, 0.47706, 0.59442, 0.89526, 1.6854, 3.7824", \
-                        "0.71810, 0.73886, 0.79032, 0.91689, 1.2331, 2.0378, 4.1437");
+                    values ("0.15512, 0.17257, 0.21736, 0.33157, 0.62795, 1.4127, 3.5048", \
+                        "0.15965, 0.17704, 0.22173, 0.33595, 0.63249, 1.4173, 3.5095", \
+                        "0.17138, 0.18858, 0.23292, 0.34709, 0.64414, 1.4295, 3.5219", \
+                        "0.20206, 0.21897, 0.26289, 0.37682, 0.67466, 1.4612, 3.5544", \
+                        "0.27390, 0.29086, 0.33466, 0.44829, 0.74614, 1.5338, 3.6282", \
+                        "0.42289, 0.44094, 0.48690, 0.60359, 0.90395, 1.6936, 3.7901", \
+                        "0.73014, 0.75030, 0.80079, 0.92649, 1.2420, 2.0462, 4.1516");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.098320, 0.11094, 0.14196, 0.21686, 0.39746, 0.83467, 1.8956", \
-                        "0.10332, 0.11596, 0.14705, 0.22199, 0.40264, 0.83989, 1.9009", \
-                        "0.11747, 0.13021, 0.16152, 0.23666, 0.41745, 0.85478, 1.9158", \
-                        "0.15753, 0.17044, 0.20203, 0.27778, 0.45914, 0.89677, 1.9579", \
-                        "0.25877, 0.27166, 0.30349, 0.37997, 0.56251, 1.0013, 2.0635", \
-                        "0.48447, 0.50121, 0.53838, 0.61694, 0.80104, 1.2422, 2.3072", \
-                        "0.94591, 0.97079, 1.0262, 1.1369, 1.3403, 1.7857, 2.8562");
+                    values ("0.10581, 0.11781, 0.14785, 0.22137, 0.39999, 0.83376, 1.8876", \
+                        "0.11084, 0.12289, 0.15297, 0.22654, 0.40522, 0.83900, 1.8929", \
+                        "0.12519, 0.13732, 0.16759, 0.24137, 0.42016, 0.85402, 1.9079", \
+                        "0.16553, 0.17784, 0.20842, 0.28275, 0.46211, 0.89625, 1.9503", \
+                        "0.26685, 0.27924, 0.31019, 0.38527, 0.56576, 1.0010, 2.0561", \
+                        "0.49473, 0.51020, 0.54546, 0.62251, 0.80471, 1.2424, 2.3001", \
+                        "0.96023, 0.98318, 1.0358, 1.1433, 1.3442, 1.7867, 2.8502");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075853, 0.093897, 0.14211, 0.27201, 0.62071, 1.5532, 4.0446", \
-                        "0.075914, 0.093669, 0.14211, 0.27193, 0.62073, 1.5533, 4.0446", \
-                        "0.075654, 0.093747, 0.14209, 0.27192, 0.62062, 1.5534, 4.0444", \
-                        "0.075894, 0.093865, 0.14213, 0.27210, 0.62076, 1.5532, 4.0443", \
-                        "0.076592, 0.094048, 0.14198, 0.27207, 0.62079, 1.5534, 4.0446", \
-                        "0.079523, 0.096845, 0.14442, 0.27333, 0.62089, 1.5533, 4.0446", \
-                        "0.082908, 0.10025, 0.14769, 0.27652, 0.62400, 1.5534, 4.0447");
+                    values ("0.088588, 0.10686, 0.15512, 0.28513, 0.63387, 1.5665, 4.0578", \
+                        "0.088598, 0.10669, 0.15518, 0.28520, 0.63390, 1.5665, 4.0578", \
+                        "0.088687, 0.10686, 0.15491, 0.28516, 0.63394, 1.5666, 4.0578", \
+                        "0.088770, 0.10669, 0.15499, 0.28510, 0.63397, 1.5665, 4.0576", \
+                        "0.089433, 0.10711, 0.15510, 0.28532, 0.63380, 1.5666, 4.0578", \
+                        "0.091998, 0.10970, 0.15726, 0.28648, 0.63405, 1.5667, 4.0578", \
+                        "0.095378, 0.11300, 0.16059, 0.28943, 0.63714, 1.5667, 4.0580");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066065, 0.078717, 0.11072, 0.18812, 0.36700, 0.77543, 1.7294", \
-                        "0.066083, 0.078725, 0.11075, 0.18813, 0.36701, 0.77542, 1.7294", \
-                        "0.066113, 0.078758, 0.11077, 0.18816, 0.36702, 0.77541, 1.7294", \
-                        "0.066483, 0.079077, 0.11109, 0.18838, 0.36713, 0.77548, 1.7294", \
-                        "0.071971, 0.083107, 0.11335, 0.18950, 0.36768, 0.77584, 1.7295", \
-                        "0.10923, 0.11780, 0.13988, 0.20174, 0.37090, 0.77732, 1.7304", \
-                        "0.18403, 0.19674, 0.22511, 0.28500, 0.41381, 0.78572, 1.7338");
+                    values ("0.073882, 0.086051, 0.11713, 0.19274, 0.36902, 0.77351, 1.7210", \
+                        "0.073906, 0.086053, 0.11714, 0.19275, 0.36903, 0.77352, 1.7210", \
+                        "0.073951, 0.086140, 0.11721, 0.19283, 0.36908, 0.77355, 1.7210", \
+                        "0.074369, 0.086474, 0.11755, 0.19307, 0.36920, 0.77363, 1.7211", \
+                        "0.079006, 0.090007, 0.11978, 0.19432, 0.36985, 0.77406, 1.7212", \
+                        "0.11477, 0.12271, 0.14461, 0.20619, 0.37332, 0.77572, 1.7224", \
+                        "0.19108, 0.20297, 0.23036, 0.28838, 0.41618, 0.78484, 1.7262");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023428, 0.026350, 0.033759, 0.052275, 0.099581, 0.22421, 0.55538", \
-                        "0.023586, 0.026496, 0.033881, 0.052385, 0.099726, 0.22438, 0.55557", \
-                        "0.024340, 0.027195, 0.034474, 0.052936, 0.10039, 0.22516, 0.55643", \
-                        "0.027123, 0.029898, 0.037041, 0.055402, 0.10302, 0.22808, 0.55955", \
-                        "0.034634, 0.037421, 0.044562, 0.062874, 0.11051, 0.23587, 0.56765", \
-                        "0.051007, 0.053927, 0.061356, 0.080108, 0.12818, 0.25396, 0.58630", \
-                        "0.085675, 0.088850, 0.096816, 0.11664, 0.16653, 0.29445, 0.62850");
+                    values ("0.025592, 0.028415, 0.035632, 0.053885, 0.10100, 0.22553, 0.55665", \
+                        "0.025738, 0.028541, 0.035747, 0.054006, 0.10115, 0.22571, 0.55684", \
+                        "0.026436, 0.029195, 0.036325, 0.054585, 0.10186, 0.22652, 0.55772", \
+                        "0.029127, 0.031836, 0.038874, 0.057105, 0.10457, 0.22950, 0.56086", \
+                        "0.036615, 0.039355, 0.046395, 0.064611, 0.11213, 0.23736, 0.56901", \
+                        "0.053057, 0.055916, 0.063241, 0.081881, 0.12985, 0.25551, 0.58773", \
+                        "0.087856, 0.090953, 0.098795, 0.11848, 0.16826, 0.29608, 0.63000");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012697, 0.011400, 0.0078781, -0.0016789, -0.027388, -0.096146, -0.27982", \
-                        "0.012659, 0.011369, 0.0078517, -0.0016997, -0.027400, -0.096158, -0.27983", \
-                        "0.012685, 0.011399, 0.0078997, -0.0016294, -0.027307, -0.096046, -0.27971", \
-                        "0.012988, 0.011695, 0.0082060, -0.0012700, -0.026898, -0.095609, -0.27926", \
-                        "0.014231, 0.012901, 0.0093625, -0.00013064, -0.025720, -0.094378, -0.27800", \
-                        "0.017937, 0.016529, 0.012838, 0.0031512, -0.022542, -0.091279, -0.27484", \
-                        "0.026856, 0.025425, 0.021629, 0.011641, -0.014504, -0.083511, -0.26732");
+                    values ("0.013500, 0.012185, 0.0086342, -0.00094773, -0.026664, -0.095429, -0.27910", \
+                        "0.013469, 0.012154, 0.0086089, -0.00096640, -0.026679, -0.095441, -0.27911", \
+                        "0.013501, 0.012193, 0.0086599, -0.00089343, -0.026582, -0.095331, -0.27900", \
+                        "0.013801, 0.012495, 0.0089805, -0.00052560, -0.026172, -0.094891, -0.27855", \
+                        "0.015006, 0.013678, 0.010129, 0.00062194, -0.024987, -0.093658, -0.27728", \
+                        "0.018646, 0.017250, 0.013575, 0.0038989, -0.021804, -0.090555, -0.27413", \
+                        "0.027528, 0.026103, 0.022321, 0.012356, -0.013770, -0.082781, -0.26660");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10153, 0.11672, 0.15580, 0.25585, 0.51633, 1.2066, 3.0471", \
-                        "0.10619, 0.12125, 0.16015, 0.26018, 0.52090, 1.2114, 3.0520", \
-                        "0.11774, 0.13249, 0.17101, 0.27105, 0.53233, 1.2234, 3.0644", \
-                        "0.14418, 0.15868, 0.19668, 0.29635, 0.55806, 1.2500, 3.0915", \
-                        "0.19498, 0.20969, 0.24795, 0.34750, 0.60932, 1.3021, 3.1445", \
-                        "0.28900, 0.30478, 0.34509, 0.44839, 0.71462, 1.4105, 3.2552", \
-                        "0.47076, 0.48875, 0.53356, 0.64497, 0.92540, 1.6395, 3.4961");
+                    values ("0.11059, 0.12547, 0.16409, 0.26376, 0.52411, 1.2144, 3.0549", \
+                        "0.11520, 0.12996, 0.16844, 0.26807, 0.52865, 1.2192, 3.0598", \
+                        "0.12666, 0.14122, 0.17940, 0.27906, 0.54014, 1.2312, 3.0722", \
+                        "0.15304, 0.16737, 0.20516, 0.30452, 0.56595, 1.2577, 3.0993", \
+                        "0.20386, 0.21840, 0.25639, 0.35568, 0.61730, 1.3099, 3.1522", \
+                        "0.29822, 0.31371, 0.35366, 0.45667, 0.72260, 1.4183, 3.2629", \
+                        "0.48093, 0.49845, 0.54258, 0.65343, 0.93343, 1.6473, 3.5038");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.098320, 0.11094, 0.14196, 0.21686, 0.39746, 0.83467, 1.8956", \
-                        "0.10332, 0.11596, 0.14705, 0.22199, 0.40264, 0.83989, 1.9009", \
-                        "0.11747, 0.13021, 0.16152, 0.23666, 0.41745, 0.85478, 1.9158", \
-                        "0.15753, 0.17044, 0.20203, 0.27778, 0.45914, 0.89677, 1.9579", \
-                        "0.25877, 0.27166, 0.30349, 0.37997, 0.56251, 1.0013, 2.0635", \
-                        "0.48447, 0.50121, 0.53838, 0.61694, 0.80104, 1.2422, 2.3072", \
-                        "0.94591, 0.97079, 1.0262, 1.1369, 1.3403, 1.7857, 2.8562");
+                    values ("0.10581, 0.11781, 0.14785, 0.22137, 0.39999, 0.83376, 1.8876", \
+                        "0.11084, 0.12289, 0.15297, 0.22654, 0.40522, 0.83900, 1.8929", \
+                        "0.12519, 0.13732, 0.16759, 0.24137, 0.42016, 0.85402, 1.9079", \
+                        "0.16553, 0.17784, 0.20842, 0.28275, 0.46211, 0.89625, 1.9503", \
+                        "0.26685, 0.27924, 0.31019, 0.38527, 0.56576, 1.0010, 2.0561", \
+                        "0.49473, 0.51020, 0.54546, 0.62251, 0.80471, 1.2424, 2.3001", \
+                        "0.96023, 0.98318, 1.0358, 1.1433, 1.3442, 1.7867, 2.8502");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065256, 0.083183, 0.13079, 0.25828, 0.59911, 1.5098, 3.9416", \
-                        "0.065313, 0.083076, 0.13080, 0.25842, 0.59921, 1.5098, 3.9415", \
-                        "0.065273, 0.083066, 0.13082, 0.25840, 0.59922, 1.5098, 3.9415", \
-                        "0.065348, 0.083068, 0.13069, 0.25821, 0.59907, 1.5098, 3.9415", \
-                        "0.067157, 0.084593, 0.13178, 0.25857, 0.59914, 1.5098, 3.9416", \
-                        "0.070303, 0.087455, 0.13429, 0.26111, 0.60005, 1.5099, 3.9417", \
-                        "0.074626, 0.091662, 0.13784, 0.26450, 0.60520, 1.5122, 3.9418");
+                    values ("0.077875, 0.095663, 0.14353, 0.27105, 0.61176, 1.5224, 3.9542", \
+                        "0.077723, 0.095715, 0.14341, 0.27090, 0.61188, 1.5223, 3.9542", \
+                        "0.077837, 0.095724, 0.14348, 0.27093, 0.61188, 1.5224, 3.9542", \
+                        "0.077818, 0.095747, 0.14334, 0.27107, 0.61182, 1.5223, 3.9543", \
+                        "0.079417, 0.097111, 0.14420, 0.27100, 0.61193, 1.5225, 3.9540", \
+                        "0.082331, 0.099708, 0.14686, 0.27388, 0.61283, 1.5225, 3.9541", \
+                        "0.086327, 0.10349, 0.14993, 0.27736, 0.61795, 1.5248, 3.9544");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066065, 0.078717, 0.11072, 0.18812, 0.36700, 0.77543, 1.7294", \
-                        "0.066083, 0.078725, 0.11075, 0.18813, 0.36701, 0.77542, 1.7294", \
-                        "0.066113, 0.078758, 0.11077, 0.18816, 0.36702, 0.77541, 1.7294", \
-                        "0.066483, 0.079077, 0.11109, 0.18838, 0.36713, 0.77548, 1.7294", \
-                        "0.071971, 0.083107, 0.11335, 0.18950, 0.36768, 0.77584, 1.7295", \
-                        "0.10923, 0.11780, 0.13988, 0.20174, 0.37090, 0.77732, 1.7304", \
-                        "0.18403, 0.19674, 0.22509, 0.28497, 0.41381, 0.78572, 1.7338");
+                    values ("0.073882, 0.086051, 0.11713, 0.19274, 0.36902, 0.77351, 1.7210", \
+                        "0.073906, 0.086053, 0.11714, 0.19275, 0.36903, 0.77352, 1.7210", \
+                        "0.073951, 0.086140, 0.11721, 0.19283, 0.36908, 0.77355, 1.7210", \
+                        "0.074369, 0.086474, 0.11755, 0.19307, 0.36920, 0.77363, 1.7211", \
+                        "0.079006, 0.090007, 0.11978, 0.19432, 0.36985, 0.77406, 1.7212", \
+                        "0.11477, 0.12268, 0.14461, 0.20619, 0.37332, 0.77572, 1.7224", \
+                        "0.19108, 0.20297, 0.23036, 0.28830, 0.41615, 0.78484, 1.7262");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14362, 0.16159, 0.20734, 0.32283, 0.62019, 1.4054, 3.4977", \
-                        "0.14817, 0.16608, 0.21174, 0.32717, 0.62467, 1.4100, 3.5024", \
-                        "0.16011, 0.17783, 0.22300, 0.33819, 0.63614, 1.4220, 3.5147", \
-                        "0.19125, 0.20857, 0.25306, 0.36770, 0.66632, 1.4535, 3.5471", \
-                        "0.26333, 0.28066, 0.32499, 0.43912, 0.73757, 1.5259, 3.6208", \
-                        "0.41192, 0.43042, 0.47706, 0.59442, 0.89526, 1.6854, 3.7824", \
-                        "0.71810, 0.73886, 0.79032, 0.91689, 1.2331, 2.0378, 4.1437");
+                    values ("0.15512, 0.17257, 0.21736, 0.33157, 0.62795, 1.4127, 3.5048", \
+                        "0.15965, 0.17704, 0.22173, 0.33595, 0.63249, 1.4173, 3.5095", \
+                        "0.17138, 0.18858, 0.23292, 0.34709, 0.64414, 1.4295, 3.5219", \
+                        "0.20206, 0.21897, 0.26289, 0.37682, 0.67466, 1.4612, 3.5544", \
+                        "0.27390, 0.29086, 0.33466, 0.44829, 0.74614, 1.5338, 3.6282", \
+                        "0.42289, 0.44094, 0.48690, 0.60359, 0.90395, 1.6936, 3.7901", \
+                        "0.73014, 0.75030, 0.80079, 0.92649, 1.2420, 2.0462, 4.1516");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092985, 0.10547, 0.13634, 0.21113, 0.39176, 0.82910, 1.8902", \
-                        "0.098323, 0.11085, 0.14178, 0.21660, 0.39723, 0.83453, 1.8956", \
-                        "0.11331, 0.12600, 0.15713, 0.23217, 0.41289, 0.85027, 1.9113", \
-                        "0.15457, 0.16734, 0.19884, 0.27444, 0.45568, 0.89333, 1.9546", \
-                        "0.25673, 0.26945, 0.30105, 0.37731, 0.55971, 0.99840, 2.0605", \
-                        "0.48238, 0.49918, 0.53626, 0.61466, 0.79853, 1.2396, 2.3043", \
-                        "0.94356, 0.96827, 1.0239, 1.1346, 1.3379, 1.7831, 2.8534");
+                    values ("0.10008, 0.11200, 0.14194, 0.21546, 0.39423, 0.82819, 1.8823", \
+                        "0.10549, 0.11744, 0.14738, 0.22096, 0.39973, 0.83364, 1.8878", \
+                        "0.12065, 0.13273, 0.16289, 0.23659, 0.41542, 0.84940, 1.9035", \
+                        "0.16218, 0.17440, 0.20485, 0.27906, 0.45832, 0.89258, 1.9469", \
+                        "0.26448, 0.27671, 0.30740, 0.38226, 0.56259, 0.99778, 2.0528", \
+                        "0.49250, 0.50799, 0.54317, 0.61991, 0.80186, 1.2394, 2.2970", \
+                        "0.95755, 0.98053, 1.0332, 1.1407, 1.3415, 1.7837, 2.8469");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075853, 0.093897, 0.14211, 0.27201, 0.62071, 1.5532, 4.0446", \
-                        "0.075914, 0.093669, 0.14211, 0.27193, 0.62073, 1.5533, 4.0446", \
-                        "0.075654, 0.093747, 0.14209, 0.27192, 0.62062, 1.5534, 4.0444", \
-                        "0.075894, 0.093865, 0.14213, 0.27210, 0.62076, 1.5532, 4.0443", \
-                        "0.076592, 0.094048, 0.14198, 0.27207, 0.62079, 1.5534, 4.0446", \
-                        "0.079523, 0.096845, 0.14442, 0.27333, 0.62089, 1.5533, 4.0446", \
-                        "0.082908, 0.10025, 0.14769, 0.27652, 0.62400, 1.5534, 4.0447");
+                    values ("0.088588, 0.10686, 0.15512, 0.28513, 0.63387, 1.5665, 4.0578", \
+                        "0.088598, 0.10669, 0.15518, 0.28520, 0.63390, 1.5665, 4.0578", \
+                        "0.088687, 0.10686, 0.15491, 0.28516, 0.63394, 1.5666, 4.0578", \
+                        "0.088770, 0.10669, 0.15499, 0.28510, 0.63397, 1.5665, 4.0576", \
+                        "0.089433, 0.10711, 0.15510, 0.28532, 0.63380, 1.5666, 4.0578", \
+                        "0.091998, 0.10970, 0.15726, 0.28648, 0.63405, 1.5667, 4.0578", \
+                        "0.095378, 0.11300, 0.16059, 0.28943, 0.63714, 1.5667, 4.0580");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064633, 0.077512, 0.10994, 0.18767, 0.36669, 0.77516, 1.7290", \
-                        "0.064649, 0.077493, 0.10990, 0.18768, 0.36669, 0.77518, 1.7291", \
-                        "0.064704, 0.077588, 0.10999, 0.18769, 0.36670, 0.77515, 1.7291", \
-                        "0.065204, 0.077968, 0.11026, 0.18785, 0.36679, 0.77523, 1.7290", \
-                        "0.071320, 0.082461, 0.11256, 0.18895, 0.36735, 0.77555, 1.7294", \
-                        "0.10893, 0.11772, 0.13970, 0.20134, 0.37055, 0.77701, 1.7302", \
-                        "0.18368, 0.19635, 0.22511, 0.28500, 0.41378, 0.78548, 1.7338");
+                    values ("0.072469, 0.084877, 0.11639, 0.19238, 0.36878, 0.77332, 1.7207", \
+                        "0.072478, 0.084903, 0.11637, 0.19241, 0.36880, 0.77334, 1.7209", \
+                        "0.072575, 0.084948, 0.11643, 0.19241, 0.36881, 0.77332, 1.7207", \
+                        "0.073036, 0.085379, 0.11670, 0.19261, 0.36889, 0.77340, 1.7209", \
+                        "0.078267, 0.089219, 0.11889, 0.19376, 0.36953, 0.77379, 1.7210", \
+                        "0.11399, 0.12271, 0.14447, 0.20575, 0.37299, 0.77545, 1.7222", \
+                        "0.19076, 0.20268, 0.23025, 0.28838, 0.41618, 0.78465, 1.7261");
                 }
             }
         }

@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0082197;
-            rise_capacitance : 0.0049312;
-            fall_capacitance : 0.011508;
+            capacitance : 0.0087251;
+            rise_capacitance : 0.0054045;
+            fall_capacitance : 0.012046;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010283;
-            rise_capacitance : 0.0010288;
-            fall_capacitance : 0.0010277;
+            capacitance : 0.0010506;
+            rise_capacitance : 0.0010503;
+            fall_capacitance : 0.0010508;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057589;
-            rise_capacitance : 0.00057576;
-            fall_capacitance : 0.00057602;
+            capacitance : 0.00057095;
+            rise_capacitance : 0.00057143;
+            fall_capacitance : 0.00057047;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.066898;
+            max_capacitance : 0.066297;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18421, 0.20328, 0.25203, 0.37505, 0.68639, 1.4975, 3.6512", \
-                        "0.18795, 0.20702, 0.25573, 0.37874, 0.69015, 1.5012, 3.6550", \
-                        "0.19711, 0.21611, 0.26464, 0.38736, 0.69886, 1.5103, 3.6642", \
-                        "0.21938, 0.23810, 0.28587, 0.40755, 0.71924, 1.5318, 3.6865", \
-                        "0.27725, 0.29571, 0.34278, 0.46285, 0.77388, 1.5882, 3.7447", \
-                        "0.41671, 0.43686, 0.48448, 0.59618, 0.90848, 1.7248, 3.8843", \
-                        "0.77791, 0.80554, 0.87164, 1.0175, 1.3077, 2.0358, 4.2048");
+                    values ("0.19757, 0.21621, 0.26432, 0.38622, 0.69575, 1.5052, 3.6580", \
+                        "0.20130, 0.21993, 0.26805, 0.39000, 0.69967, 1.5091, 3.6618", \
+                        "0.21041, 0.22897, 0.27682, 0.39857, 0.70856, 1.5183, 3.6712", \
+                        "0.23184, 0.25005, 0.29710, 0.41791, 0.72861, 1.5400, 3.6935", \
+                        "0.28817, 0.30621, 0.35255, 0.47198, 0.78250, 1.5962, 3.7517", \
+                        "0.42990, 0.44908, 0.49496, 0.60529, 0.91680, 1.7328, 3.8916", \
+                        "0.79698, 0.82345, 0.88754, 1.0302, 1.3170, 2.0439, 4.2124");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15196, 0.16454, 0.19509, 0.26731, 0.43721, 0.83766, 1.7750", \
-                        "0.15581, 0.16839, 0.19901, 0.27120, 0.44111, 0.84148, 1.7790", \
-                        "0.16634, 0.17888, 0.20950, 0.28175, 0.45170, 0.85215, 1.7896", \
-                        "0.19313, 0.20562, 0.23623, 0.30863, 0.47879, 0.87939, 1.8168", \
-                        "0.24878, 0.26121, 0.29177, 0.36451, 0.53527, 0.93624, 1.8743", \
-                        "0.33972, 0.35210, 0.38270, 0.45614, 0.63064, 1.0350, 1.9760", \
-                        "0.50518, 0.51766, 0.54815, 0.62052, 0.79290, 1.2033, 2.1572");
+                    values ("0.16107, 0.17290, 0.20206, 0.27222, 0.43969, 0.83662, 1.7684", \
+                        "0.16495, 0.17680, 0.20604, 0.27621, 0.44363, 0.84066, 1.7723", \
+                        "0.17553, 0.18739, 0.21669, 0.28692, 0.45431, 0.85131, 1.7831", \
+                        "0.20232, 0.21417, 0.24354, 0.31404, 0.48165, 0.87866, 1.8106", \
+                        "0.25769, 0.26947, 0.29897, 0.36993, 0.53814, 0.93544, 1.8674", \
+                        "0.34973, 0.36149, 0.39095, 0.46237, 0.63330, 1.0332, 1.9674", \
+                        "0.51628, 0.52816, 0.55768, 0.62837, 0.79772, 1.2017, 2.1463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082768, 0.10039, 0.14733, 0.27328, 0.61264, 1.5207, 3.9471", \
-                        "0.082743, 0.10039, 0.14724, 0.27348, 0.61254, 1.5208, 3.9471", \
-                        "0.082757, 0.10032, 0.14729, 0.27322, 0.61253, 1.5208, 3.9471", \
-                        "0.082763, 0.10030, 0.14710, 0.27345, 0.61268, 1.5207, 3.9472", \
-                        "0.083840, 0.10085, 0.14750, 0.27354, 0.61269, 1.5208, 3.9472", \
-                        "0.096287, 0.11417, 0.15530, 0.27630, 0.61268, 1.5209, 3.9472", \
-                        "0.12120, 0.14480, 0.20106, 0.32588, 0.61941, 1.5210, 3.9474");
+                    values ("0.095368, 0.11307, 0.16003, 0.28614, 0.62550, 1.5335, 3.9600", \
+                        "0.095342, 0.11292, 0.15994, 0.28617, 0.62543, 1.5336, 3.9600", \
+                        "0.095417, 0.11307, 0.15981, 0.28622, 0.62538, 1.5336, 3.9599", \
+                        "0.095389, 0.11296, 0.15993, 0.28604, 0.62548, 1.5336, 3.9601", \
+                        "0.096331, 0.11360, 0.15992, 0.28634, 0.62551, 1.5337, 3.9599", \
+                        "0.10953, 0.12671, 0.16623, 0.28848, 0.62553, 1.5337, 3.9601", \
+                        "0.13804, 0.16005, 0.21520, 0.33762, 0.63150, 1.5338, 3.9603");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065077, 0.076441, 0.10505, 0.17367, 0.33032, 0.68809, 1.5369", \
-                        "0.065232, 0.076526, 0.10520, 0.17383, 0.33039, 0.68814, 1.5369", \
-                        "0.065607, 0.077049, 0.10562, 0.17398, 0.33046, 0.68821, 1.5370", \
-                        "0.069338, 0.080131, 0.10695, 0.17365, 0.33023, 0.68807, 1.5369", \
-                        "0.083033, 0.093655, 0.11965, 0.18038, 0.33051, 0.68816, 1.5369", \
-                        "0.11447, 0.12540, 0.15122, 0.20902, 0.34792, 0.69126, 1.5387", \
-                        "0.17467, 0.18891, 0.22055, 0.28304, 0.41079, 0.72992, 1.5509");
+                    values ("0.071907, 0.082835, 0.11072, 0.17794, 0.33247, 0.68759, 1.5327", \
+                        "0.072503, 0.083329, 0.11106, 0.17812, 0.33258, 0.68769, 1.5327", \
+                        "0.073477, 0.084316, 0.11177, 0.17846, 0.33276, 0.68774, 1.5327", \
+                        "0.077989, 0.088726, 0.11465, 0.17852, 0.33290, 0.68784, 1.5329", \
+                        "0.089981, 0.10062, 0.12700, 0.18739, 0.33385, 0.68761, 1.5328", \
+                        "0.12054, 0.13143, 0.15700, 0.21496, 0.35319, 0.69157, 1.5340", \
+                        "0.18124, 0.19489, 0.22557, 0.28815, 0.41491, 0.73368, 1.5437");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028473, 0.031318, 0.039002, 0.060834, 0.11576, 0.25834, 0.63568", \
-                        "0.028588, 0.031410, 0.038847, 0.060646, 0.11561, 0.25809, 0.63553", \
-                        "0.029501, 0.032265, 0.039452, 0.060589, 0.11556, 0.25818, 0.63560", \
-                        "0.032925, 0.035622, 0.042668, 0.061712, 0.11674, 0.25963, 0.63723", \
-                        "0.042202, 0.045025, 0.052239, 0.070733, 0.12262, 0.26591, 0.64394", \
-                        "0.062674, 0.065976, 0.074284, 0.094387, 0.14369, 0.28345, 0.66225", \
-                        "0.10740, 0.11138, 0.12123, 0.14495, 0.19992, 0.33118, 0.70548");
+                    values ("0.030316, 0.033142, 0.041170, 0.062766, 0.11731, 0.25951, 0.63666", \
+                        "0.030380, 0.033157, 0.041009, 0.062617, 0.11720, 0.25945, 0.63653", \
+                        "0.031291, 0.034017, 0.041153, 0.062494, 0.11716, 0.25941, 0.63658", \
+                        "0.034855, 0.037503, 0.044479, 0.063382, 0.11819, 0.26082, 0.63817", \
+                        "0.044360, 0.047117, 0.054226, 0.072603, 0.12390, 0.26706, 0.64485", \
+                        "0.065407, 0.068614, 0.076748, 0.096600, 0.14568, 0.28458, 0.66323", \
+                        "0.11079, 0.11466, 0.12433, 0.14776, 0.20233, 0.33325, 0.70657");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023078, 0.021829, 0.018392, 0.0089522, -0.016631, -0.085279, -0.26881", \
-                        "0.022857, 0.021603, 0.018171, 0.0087310, -0.016888, -0.085496, -0.26903", \
-                        "0.022614, 0.021341, 0.017922, 0.0084795, -0.017110, -0.085726, -0.26928", \
-                        "0.022457, 0.021197, 0.017763, 0.0083586, -0.017215, -0.085835, -0.26937", \
-                        "0.022924, 0.021631, 0.018153, 0.0087324, -0.016791, -0.085371, -0.26889", \
-                        "0.024870, 0.023535, 0.020005, 0.010553, -0.014950, -0.083523, -0.26700", \
-                        "0.030412, 0.029040, 0.025417, 0.015851, -0.0097050, -0.078240, -0.26169");
+                    values ("0.024922, 0.023631, 0.020117, 0.010558, -0.015158, -0.083854, -0.26742", \
+                        "0.024694, 0.023396, 0.019905, 0.010347, -0.015351, -0.084097, -0.26763", \
+                        "0.024446, 0.023164, 0.019670, 0.010121, -0.015608, -0.084312, -0.26787", \
+                        "0.024304, 0.023011, 0.019543, 0.010030, -0.015650, -0.084361, -0.26795", \
+                        "0.024707, 0.023404, 0.019907, 0.010433, -0.015196, -0.083857, -0.26746", \
+                        "0.026589, 0.025258, 0.021721, 0.012245, -0.013321, -0.081991, -0.26554", \
+                        "0.032072, 0.030707, 0.027094, 0.017527, -0.0080550, -0.076665, -0.26022");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18421, 0.20328, 0.25203, 0.37505, 0.68639, 1.4975, 3.6512", \
-                        "0.18795, 0.20702, 0.25573, 0.37874, 0.69015, 1.5012, 3.6550", \
-                        "0.19711, 0.21611, 0.26464, 0.38736, 0.69886, 1.5103, 3.6642", \
-                        "0.21938, 0.23810, 0.28587, 0.40755, 0.71924, 1.5318, 3.6865", \
-                        "0.27725, 0.29571, 0.34278, 0.46285, 0.77388, 1.5882, 3.7447", \
-                        "0.40348, 0.42340, 0.47304, 0.59618, 0.90848, 1.7248, 3.8843", \
-                        "0.66323, 0.68545, 0.74025, 0.87385, 1.2041, 2.0358, 4.2048");
+                    values ("0.19757, 0.21621, 0.26432, 0.38622, 0.69575, 1.5052, 3.6580", \
+                        "0.20130, 0.21993, 0.26805, 0.39000, 0.69967, 1.5091, 3.6618", \
+                        "0.21041, 0.22897, 0.27682, 0.39857, 0.70856, 1.5183, 3.6712", \
+                        "0.23184, 0.25005, 0.29710, 0.41791, 0.72861, 1.5400, 3.6935", \
+                        "0.28817, 0.30621, 0.35255, 0.47198, 0.78250, 1.5962, 3.7517", \
+                        "0.41593, 0.43512, 0.48354, 0.60529, 0.91680, 1.7328, 3.8916", \
+                        "0.67805, 0.69949, 0.75311, 0.88507, 1.2133, 2.0439, 4.2124");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15196, 0.16454, 0.19509, 0.26731, 0.43721, 0.83766, 1.7750", \
-                        "0.15581, 0.16839, 0.19901, 0.27120, 0.44111, 0.84148, 1.7790", \
-                        "0.16634, 0.17888, 0.20950, 0.28175, 0.45170, 0.85215, 1.7896", \
-                        "0.19313, 0.20562, 0.23623, 0.30863, 0.47879, 0.87939, 1.8168", \
-                        "0.24878, 0.26121, 0.29177, 0.36451, 0.53527, 0.93624, 1.8743", \
-                        "0.33972, 0.35210, 0.38270, 0.45614, 0.63064, 1.0350, 1.9760", \
-                        "0.50518, 0.51766, 0.54815, 0.62052, 0.79290, 1.2033, 2.1572");
+                    values ("0.16107, 0.17290, 0.20206, 0.27222, 0.43969, 0.83662, 1.7684", \
+                        "0.16495, 0.17680, 0.20604, 0.27621, 0.44363, 0.84066, 1.7723", \
+                        "0.17553, 0.18739, 0.21669, 0.28692, 0.45431, 0.85131, 1.7831", \
+                        "0.20232, 0.21417, 0.24354, 0.31404, 0.48165, 0.87866, 1.8106", \
+                        "0.25769, 0.26947, 0.29897, 0.36993, 0.53814, 0.93544, 1.8674", \
+                        "0.34973, 0.36149, 0.39095, 0.46237, 0.63330, 1.0332, 1.9674", \
+                        "0.51628, 0.52816, 0.55768, 0.62837, 0.79772, 1.2017, 2.1463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082768, 0.10039, 0.14733, 0.27328, 0.61264, 1.5207, 3.9471", \
-                        "0.082743, 0.10039, 0.14724, 0.27348, 0.61254, 1.5208, 3.9471", \
-                        "0.082757, 0.10032, 0.14729, 0.27322, 0.61253, 1.5208, 3.9471", \
-                        "0.082763, 0.10030, 0.14710, 0.27345, 0.61268, 1.5207, 3.9472", \
-                        "0.083840, 0.10085, 0.14750, 0.27354, 0.61269, 1.5208, 3.9472", \
-                        "0.089344, 0.10681, 0.15224, 0.27630, 0.61268, 1.5209, 3.9472", \
-                        "0.095497, 0.11341, 0.15954, 0.28433, 0.61941, 1.5210, 3.9474");
+                    values ("0.095368, 0.11307, 0.16003, 0.28614, 0.62550, 1.5335, 3.9600", \
+                        "0.095342, 0.11292, 0.15994, 0.28617, 0.62543, 1.5336, 3.9600", \
+                        "0.095417, 0.11307, 0.15981, 0.28622, 0.62538, 1.5336, 3.9599", \
+                        "0.095389, 0.11296, 0.15993, 0.28604, 0.62548, 1.5336, 3.9601", \
+                        "0.096331, 0.11360, 0.15992, 0.28634, 0.62551, 1.5337, 3.9599", \
+                        "0.10164, 0.11859, 0.16457, 0.28848, 0.62553, 1.5337, 3.9601", \
+                        "0.10809, 0.12586, 0.17262, 0.29625, 0.63150, 1.5338, 3.9603");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065077, 0.076441, 0.10505, 0.17361, 0.33021, 0.68809, 1.5367", \
-                        "0.065076, 0.076398, 0.10506, 0.17358, 0.33023, 0.68802, 1.5369", \
-                        "0.065075, 0.076415, 0.10507, 0.17360, 0.33024, 0.68809, 1.5369", \
-                        "0.065181, 0.076498, 0.10514, 0.17365, 0.33023, 0.68807, 1.5369", \
-                        "0.067389, 0.078387, 0.10637, 0.17419, 0.33051, 0.68816, 1.5369", \
-                        "0.071699, 0.082113, 0.10943, 0.17756, 0.33534, 0.69126, 1.5387", \
-                        "0.080757, 0.090143, 0.11496, 0.17913, 0.33503, 0.70001, 1.5509");
+                    values ("0.071907, 0.082835, 0.11061, 0.17769, 0.33230, 0.68752, 1.5326", \
+                        "0.071921, 0.082863, 0.11064, 0.17768, 0.33233, 0.68756, 1.5327", \
+                        "0.071920, 0.082861, 0.11065, 0.17766, 0.33228, 0.68753, 1.5324", \
+                        "0.072030, 0.082942, 0.11067, 0.17770, 0.33228, 0.68754, 1.5326", \
+                        "0.073960, 0.084575, 0.11179, 0.17816, 0.33252, 0.68761, 1.5328", \
+                        "0.078233, 0.088222, 0.11446, 0.18047, 0.33591, 0.69003, 1.5340", \
+                        "0.087150, 0.096361, 0.12046, 0.18283, 0.33569, 0.69604, 1.5437");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.098512, 0.11300, 0.15051, 0.24679, 0.49689, 1.1587, 2.9227", \
-                        "0.10435, 0.11874, 0.15604, 0.25216, 0.50239, 1.1644, 2.9284", \
-                        "0.11857, 0.13272, 0.16967, 0.26555, 0.51600, 1.1783, 2.9427", \
-                        "0.15416, 0.16796, 0.20429, 0.29964, 0.55027, 1.2133, 2.9782", \
-                        "0.24031, 0.25431, 0.29047, 0.38524, 0.63557, 1.2991, 3.0647", \
-                        "0.41671, 0.43686, 0.48448, 0.58757, 0.83907, 1.5030, 3.2694", \
-                        "0.77791, 0.80554, 0.87164, 1.0175, 1.3077, 1.9776, 3.7458");
+                    values ("0.10466, 0.11904, 0.15666, 0.25363, 0.50476, 1.1673, 2.9315", \
+                        "0.11044, 0.12469, 0.16196, 0.25869, 0.50992, 1.1727, 2.9372", \
+                        "0.12486, 0.13885, 0.17563, 0.27176, 0.52304, 1.1864, 2.9512", \
+                        "0.16109, 0.17470, 0.21077, 0.30597, 0.55691, 1.2208, 2.9864", \
+                        "0.24839, 0.26203, 0.29785, 0.39226, 0.64229, 1.3062, 3.0725", \
+                        "0.42990, 0.44908, 0.49496, 0.59599, 0.84670, 1.5101, 3.2767", \
+                        "0.79698, 0.82345, 0.88754, 1.0302, 1.3170, 1.9858, 3.7532");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.086241, 0.098525, 0.12863, 0.20057, 0.37064, 0.77146, 1.7093", \
-                        "0.081852, 0.094245, 0.12455, 0.19668, 0.36689, 0.76782, 1.7057", \
-                        "0.076744, 0.089263, 0.11985, 0.19225, 0.36275, 0.76385, 1.7019", \
-                        "0.074019, 0.086877, 0.11698, 0.18898, 0.35935, 0.76044, 1.6982", \
-                        "0.066411, 0.081018, 0.11478, 0.19003, 0.35886, 0.75862, 1.6959", \
-                        "0.039122, 0.057286, 0.098771, 0.18484, 0.36666, 0.76677, 1.7019", \
-                        "-0.049925, -0.025329, 0.031039, 0.14537, 0.36244, 0.79784, 1.7415");
+                    values ("0.094963, 0.10683, 0.13633, 0.20727, 0.37569, 0.77352, 1.7061", \
+                        "0.090967, 0.10296, 0.13262, 0.20374, 0.37234, 0.77039, 1.7028", \
+                        "0.086332, 0.098471, 0.12840, 0.19990, 0.36883, 0.76709, 1.6998", \
+                        "0.083222, 0.095875, 0.12569, 0.19721, 0.36649, 0.76514, 1.6983", \
+                        "0.074682, 0.088900, 0.12230, 0.19762, 0.36684, 0.76534, 1.6987", \
+                        "0.048572, 0.065826, 0.10606, 0.19115, 0.37291, 0.77465, 1.7078", \
+                        "-0.037067, -0.014206, 0.040011, 0.15225, 0.36765, 0.80271, 1.7497");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065637, 0.082469, 0.12819, 0.24962, 0.57452, 1.4427, 3.7614", \
-                        "0.065539, 0.082515, 0.12817, 0.24959, 0.57453, 1.4428, 3.7615", \
-                        "0.065729, 0.082648, 0.12819, 0.24954, 0.57445, 1.4427, 3.7616", \
-                        "0.065907, 0.082772, 0.12807, 0.24965, 0.57450, 1.4428, 3.7614", \
-                        "0.072594, 0.087386, 0.12928, 0.24972, 0.57460, 1.4428, 3.7616", \
-                        "0.096287, 0.11417, 0.15530, 0.26048, 0.57465, 1.4429, 3.7614", \
-                        "0.12120, 0.14480, 0.20106, 0.32588, 0.60626, 1.4429, 3.7616");
+                    values ("0.076804, 0.094005, 0.13977, 0.26145, 0.58649, 1.4547, 3.7735", \
+                        "0.076906, 0.094081, 0.13986, 0.26150, 0.58652, 1.4548, 3.7734", \
+                        "0.077046, 0.094218, 0.13980, 0.26149, 0.58658, 1.4547, 3.7735", \
+                        "0.077302, 0.094335, 0.14000, 0.26139, 0.58658, 1.4548, 3.7735", \
+                        "0.083350, 0.098354, 0.14079, 0.26170, 0.58665, 1.4548, 3.7734", \
+                        "0.10953, 0.12671, 0.16623, 0.27216, 0.58669, 1.4548, 3.7734", \
+                        "0.13804, 0.16005, 0.21520, 0.33762, 0.61740, 1.4548, 3.7736");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064530, 0.076028, 0.10491, 0.17367, 0.33032, 0.68809, 1.5369", \
-                        "0.065232, 0.076526, 0.10520, 0.17383, 0.33039, 0.68814, 1.5369", \
-                        "0.065607, 0.077049, 0.10562, 0.17398, 0.33046, 0.68821, 1.5370", \
-                        "0.069338, 0.080131, 0.10695, 0.17324, 0.33011, 0.68803, 1.5368", \
-                        "0.083033, 0.093655, 0.11965, 0.18038, 0.32895, 0.68654, 1.5361", \
-                        "0.11447, 0.12540, 0.15122, 0.20902, 0.34792, 0.68697, 1.5334", \
-                        "0.17467, 0.18891, 0.22055, 0.28304, 0.41079, 0.72992, 1.5380");
+                    values ("0.071791, 0.082780, 0.11072, 0.17794, 0.33247, 0.68759, 1.5327", \
+                        "0.072503, 0.083329, 0.11106, 0.17812, 0.33258, 0.68769, 1.5327", \
+                        "0.073477, 0.084316, 0.11177, 0.17846, 0.33276, 0.68774, 1.5327", \
+                        "0.077989, 0.088726, 0.11465, 0.17852, 0.33290, 0.68784, 1.5329", \
+                        "0.089981, 0.10062, 0.12700, 0.18739, 0.33385, 0.68755, 1.5328", \
+                        "0.12054, 0.13143, 0.15700, 0.21496, 0.35319, 0.69157, 1.5320", \
+                        "0.18124, 0.19489, 0.22557, 0.28815, 0.41491, 0.73368, 1.5431");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16169, 0.18058, 0.22860, 0.34931, 0.65741, 1.4665, 3.6194", \
-                        "0.16607, 0.18493, 0.23288, 0.35356, 0.66173, 1.4709, 3.6239", \
-                        "0.17793, 0.19666, 0.24432, 0.36475, 0.67319, 1.4828, 3.6360", \
-                        "0.21077, 0.22916, 0.27608, 0.39565, 0.70443, 1.5152, 3.6692", \
-                        "0.29363, 0.31172, 0.35789, 0.47608, 0.78405, 1.5958, 3.7513", \
-                        "0.47500, 0.49427, 0.54227, 0.66212, 0.97039, 1.7825, 3.9395", \
-                        "0.85763, 0.87920, 0.93241, 1.0625, 1.3852, 2.2074, 4.3696");
+                    values ("0.17372, 0.19209, 0.23911, 0.35838, 0.66521, 1.4736, 3.6263", \
+                        "0.17812, 0.19640, 0.24341, 0.36267, 0.66959, 1.4781, 3.6307", \
+                        "0.18983, 0.20801, 0.25479, 0.37397, 0.68120, 1.4901, 3.6429", \
+                        "0.22235, 0.24025, 0.28642, 0.40508, 0.71283, 1.5228, 3.6764", \
+                        "0.30483, 0.32250, 0.36807, 0.48562, 0.79286, 1.6038, 3.7586", \
+                        "0.48665, 0.50535, 0.55256, 0.67169, 0.97946, 1.7909, 3.9472", \
+                        "0.87030, 0.89117, 0.94347, 1.0726, 1.3945, 2.2162, 4.3778");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10131, 0.11356, 0.14363, 0.21536, 0.38508, 0.78555, 1.7232", \
-                        "0.10605, 0.11832, 0.14843, 0.22019, 0.38998, 0.79040, 1.7281", \
-                        "0.11946, 0.13183, 0.16206, 0.23402, 0.40389, 0.80431, 1.7418", \
-                        "0.15770, 0.17012, 0.20060, 0.27301, 0.44343, 0.84413, 1.7818", \
-                        "0.25523, 0.26750, 0.29792, 0.37068, 0.54198, 0.94394, 1.8827", \
-                        "0.46806, 0.48444, 0.52116, 0.59740, 0.76954, 1.1733, 2.1149", \
-                        "0.89421, 0.91715, 0.96982, 1.0783, 1.2811, 1.6898, 2.6359");
+                    values ("0.10864, 0.12031, 0.14939, 0.21972, 0.38755, 0.78489, 1.7169", \
+                        "0.11343, 0.12511, 0.15421, 0.22461, 0.39250, 0.78982, 1.7217", \
+                        "0.12698, 0.13873, 0.16798, 0.23852, 0.40654, 0.80394, 1.7360", \
+                        "0.16541, 0.17724, 0.20677, 0.27775, 0.44624, 0.84404, 1.7760", \
+                        "0.26288, 0.27469, 0.30425, 0.37573, 0.54515, 0.94399, 1.8772", \
+                        "0.47802, 0.49306, 0.52807, 0.60259, 0.77305, 1.1738, 2.1097", \
+                        "0.90644, 0.92815, 0.97857, 1.0843, 1.2845, 1.6908, 2.6317");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082667, 0.10039, 0.14731, 0.27344, 0.61258, 1.5207, 3.9472", \
-                        "0.082735, 0.10039, 0.14728, 0.27347, 0.61258, 1.5208, 3.9471", \
-                        "0.082673, 0.10033, 0.14727, 0.27342, 0.61252, 1.5208, 3.9472", \
-                        "0.082806, 0.10028, 0.14720, 0.27346, 0.61261, 1.5208, 3.9472", \
-                        "0.083109, 0.10046, 0.14729, 0.27358, 0.61273, 1.5208, 3.9472", \
-                        "0.086524, 0.10386, 0.14988, 0.27431, 0.61279, 1.5209, 3.9472", \
-                        "0.091178, 0.10895, 0.15483, 0.27953, 0.61509, 1.5210, 3.9474");
+                    values ("0.095435, 0.11308, 0.15998, 0.28606, 0.62551, 1.5335, 3.9601", \
+                        "0.095425, 0.11300, 0.16008, 0.28603, 0.62551, 1.5335, 3.9600", \
+                        "0.095455, 0.11284, 0.15986, 0.28617, 0.62546, 1.5335, 3.9600", \
+                        "0.095433, 0.11285, 0.16000, 0.28620, 0.62549, 1.5336, 3.9601", \
+                        "0.095835, 0.11314, 0.15989, 0.28632, 0.62553, 1.5337, 3.9599", \
+                        "0.098857, 0.11653, 0.16220, 0.28701, 0.62563, 1.5338, 3.9601", \
+                        "0.10360, 0.12079, 0.16713, 0.29202, 0.62802, 1.5337, 3.9603");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064926, 0.076358, 0.10512, 0.17372, 0.33031, 0.68811, 1.5368", \
-                        "0.064945, 0.076358, 0.10515, 0.17372, 0.33033, 0.68811, 1.5369", \
-                        "0.064961, 0.076431, 0.10518, 0.17377, 0.33037, 0.68810, 1.5370", \
-                        "0.065503, 0.076945, 0.10561, 0.17404, 0.33050, 0.68817, 1.5370", \
-                        "0.073135, 0.082828, 0.10897, 0.17578, 0.33138, 0.68873, 1.5374", \
-                        "0.11277, 0.12141, 0.14251, 0.19450, 0.33666, 0.69102, 1.5388", \
-                        "0.18013, 0.19262, 0.22114, 0.28046, 0.39896, 0.70589, 1.5443");
+                    values ("0.071999, 0.082998, 0.11084, 0.17786, 0.33241, 0.68757, 1.5325", \
+                        "0.072014, 0.083037, 0.11084, 0.17788, 0.33240, 0.68753, 1.5327", \
+                        "0.072072, 0.083081, 0.11093, 0.17790, 0.33243, 0.68759, 1.5327", \
+                        "0.072643, 0.083603, 0.11138, 0.17823, 0.33262, 0.68772, 1.5327", \
+                        "0.079230, 0.088835, 0.11461, 0.18007, 0.33357, 0.68830, 1.5332", \
+                        "0.11780, 0.12641, 0.14662, 0.19822, 0.33919, 0.69078, 1.5347", \
+                        "0.18681, 0.19856, 0.22552, 0.28353, 0.40096, 0.70629, 1.5406");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026857, 0.030144, 0.038593, 0.059902, 0.11414, 0.25628, 0.63349", \
-                        "0.027006, 0.030287, 0.038723, 0.060025, 0.11429, 0.25643, 0.63367", \
-                        "0.027769, 0.031017, 0.039392, 0.060642, 0.11496, 0.25721, 0.63450", \
-                        "0.030840, 0.034018, 0.042224, 0.063299, 0.11771, 0.26021, 0.63769", \
-                        "0.039949, 0.043069, 0.051126, 0.071923, 0.12621, 0.26897, 0.64679", \
-                        "0.060768, 0.064008, 0.072268, 0.093294, 0.14758, 0.29039, 0.66867", \
-                        "0.10526, 0.10875, 0.11759, 0.13976, 0.19583, 0.34018, 0.71938");
+                    values ("0.029286, 0.032492, 0.040766, 0.061786, 0.11576, 0.25775, 0.63489", \
+                        "0.029434, 0.032631, 0.040897, 0.061916, 0.11591, 0.25792, 0.63507", \
+                        "0.030166, 0.033337, 0.041552, 0.062556, 0.11663, 0.25872, 0.63592", \
+                        "0.033164, 0.036276, 0.044358, 0.065262, 0.11946, 0.26178, 0.63915", \
+                        "0.042206, 0.045271, 0.053240, 0.073923, 0.12806, 0.27064, 0.64830", \
+                        "0.063076, 0.066246, 0.074413, 0.095324, 0.14950, 0.29217, 0.67028", \
+                        "0.10768, 0.11110, 0.11983, 0.14187, 0.19782, 0.34205, 0.72110");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013370, 0.012081, 0.0085870, -0.00092070, -0.026546, -0.095197, -0.27874", \
-                        "0.013355, 0.012072, 0.0085788, -0.00092185, -0.026538, -0.095189, -0.27873", \
-                        "0.013425, 0.012141, 0.0086580, -0.00082008, -0.026420, -0.095055, -0.27859", \
-                        "0.013873, 0.012576, 0.0090900, -0.00035526, -0.025914, -0.094527, -0.27805", \
-                        "0.015668, 0.014316, 0.010724, 0.0011850, -0.024393, -0.092991, -0.27650", \
-                        "0.020764, 0.019346, 0.015591, 0.0057266, -0.020174, -0.088966, -0.27261", \
-                        "0.032385, 0.031006, 0.027283, 0.017315, -0.0091495, -0.078773, -0.26299");
+                    values ("0.014171, 0.012866, 0.0093386, -0.00019497, -0.025837, -0.094499, -0.27804", \
+                        "0.014160, 0.012858, 0.0093334, -0.00019544, -0.025829, -0.094490, -0.27803", \
+                        "0.014232, 0.012931, 0.0094165, -0.000090700, -0.025709, -0.094356, -0.27790", \
+                        "0.014674, 0.013368, 0.0098588, 0.00038158, -0.025200, -0.093832, -0.27736", \
+                        "0.016417, 0.015071, 0.011480, 0.0019265, -0.023675, -0.092286, -0.27581", \
+                        "0.021455, 0.020040, 0.016300, 0.0064545, -0.019450, -0.088257, -0.27191", \
+                        "0.033048, 0.031667, 0.027956, 0.018001, -0.0084427, -0.078060, -0.26228");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10463, 0.11936, 0.15718, 0.25356, 0.50349, 1.1652, 2.9290", \
-                        "0.10917, 0.12382, 0.16150, 0.25786, 0.50799, 1.1698, 2.9338", \
-                        "0.12070, 0.13509, 0.17242, 0.26871, 0.51938, 1.1817, 2.9460", \
-                        "0.14850, 0.16254, 0.19923, 0.29514, 0.54626, 1.2095, 2.9743", \
-                        "0.20465, 0.21893, 0.25581, 0.35149, 0.60282, 1.2669, 3.0326", \
-                        "0.31095, 0.32652, 0.36604, 0.46627, 0.72232, 1.3898, 3.1579", \
-                        "0.52126, 0.53914, 0.58358, 0.69313, 0.96642, 1.6542, 3.4349");
+                    values ("0.11347, 0.12790, 0.16519, 0.26112, 0.51093, 1.1726, 2.9365", \
+                        "0.11796, 0.13231, 0.16951, 0.26543, 0.51541, 1.1772, 2.9412", \
+                        "0.12942, 0.14356, 0.18049, 0.27637, 0.52682, 1.1891, 2.9534", \
+                        "0.15707, 0.17093, 0.20736, 0.30294, 0.55381, 1.2169, 2.9817", \
+                        "0.21331, 0.22736, 0.26391, 0.35934, 0.61041, 1.2743, 3.0400", \
+                        "0.32011, 0.33535, 0.37442, 0.47426, 0.72995, 1.3972, 3.1652", \
+                        "0.53150, 0.54886, 0.59252, 0.70144, 0.97423, 1.6618, 3.4423");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10131, 0.11356, 0.14363, 0.21536, 0.38508, 0.78555, 1.7232", \
-                        "0.10605, 0.11832, 0.14843, 0.22019, 0.38998, 0.79040, 1.7281", \
-                        "0.11946, 0.13183, 0.16206, 0.23402, 0.40389, 0.80431, 1.7418", \
-                        "0.15770, 0.17012, 0.20060, 0.27301, 0.44343, 0.84413, 1.7818", \
-                        "0.25523, 0.26750, 0.29792, 0.37068, 0.54198, 0.94394, 1.8827", \
-                        "0.46806, 0.48444, 0.52116, 0.59740, 0.76954, 1.1733, 2.1149", \
-                        "0.89421, 0.91715, 0.96982, 1.0783, 1.2811, 1.6898, 2.6359");
+                    values ("0.10864, 0.12031, 0.14939, 0.21972, 0.38755, 0.78489, 1.7169", \
+                        "0.11343, 0.12511, 0.15421, 0.22461, 0.39250, 0.78982, 1.7217", \
+                        "0.12698, 0.13873, 0.16798, 0.23852, 0.40654, 0.80394, 1.7360", \
+                        "0.16541, 0.17724, 0.20677, 0.27775, 0.44624, 0.84404, 1.7760", \
+                        "0.26288, 0.27469, 0.30425, 0.37573, 0.54515, 0.94399, 1.8772", \
+                        "0.47802, 0.49306, 0.52807, 0.60259, 0.77305, 1.1738, 2.1097", \
+                        "0.90644, 0.92815, 0.97857, 1.0843, 1.2845, 1.6908, 2.6317");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065998, 0.082902, 0.12822, 0.24959, 0.57460, 1.4428, 3.7616", \
-                        "0.065964, 0.082924, 0.12829, 0.24973, 0.57461, 1.4428, 3.7614", \
-                        "0.065968, 0.082761, 0.12819, 0.24959, 0.57449, 1.4427, 3.7616", \
-                        "0.066037, 0.082894, 0.12821, 0.24965, 0.57454, 1.4428, 3.7616", \
-                        "0.068721, 0.084967, 0.12936, 0.24955, 0.57463, 1.4427, 3.7616", \
-                        "0.073684, 0.089727, 0.13365, 0.25345, 0.57569, 1.4428, 3.7617", \
-                        "0.080242, 0.096047, 0.13947, 0.25941, 0.58324, 1.4455, 3.7617");
+                    values ("0.077766, 0.094699, 0.13991, 0.26150, 0.58656, 1.4546, 3.7736", \
+                        "0.077759, 0.094708, 0.14013, 0.26147, 0.58655, 1.4547, 3.7735", \
+                        "0.077737, 0.094744, 0.14027, 0.26160, 0.58647, 1.4548, 3.7736", \
+                        "0.077805, 0.094648, 0.14022, 0.26146, 0.58658, 1.4547, 3.7736", \
+                        "0.080252, 0.096563, 0.14098, 0.26159, 0.58664, 1.4548, 3.7734", \
+                        "0.084776, 0.10091, 0.14543, 0.26545, 0.58760, 1.4548, 3.7734", \
+                        "0.091091, 0.10683, 0.15097, 0.27144, 0.59545, 1.4572, 3.7736");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064926, 0.076358, 0.10512, 0.17372, 0.33031, 0.68811, 1.5368", \
-                        "0.064945, 0.076358, 0.10515, 0.17372, 0.33033, 0.68811, 1.5369", \
-                        "0.064961, 0.076431, 0.10518, 0.17377, 0.33037, 0.68810, 1.5370", \
-                        "0.065503, 0.076945, 0.10561, 0.17404, 0.33050, 0.68817, 1.5370", \
-                        "0.073135, 0.082828, 0.10897, 0.17578, 0.33138, 0.68873, 1.5374", \
-                        "0.11277, 0.12141, 0.14251, 0.19450, 0.33666, 0.69102, 1.5388", \
-                        "0.18013, 0.19262, 0.22114, 0.28046, 0.39868, 0.70589, 1.5443");
+                    values ("0.071999, 0.082998, 0.11084, 0.17786, 0.33241, 0.68757, 1.5325", \
+                        "0.072014, 0.083037, 0.11084, 0.17788, 0.33240, 0.68753, 1.5327", \
+                        "0.072072, 0.083081, 0.11093, 0.17790, 0.33243, 0.68759, 1.5325", \
+                        "0.072643, 0.083603, 0.11138, 0.17823, 0.33262, 0.68772, 1.5327", \
+                        "0.079230, 0.088835, 0.11461, 0.18007, 0.33357, 0.68830, 1.5332", \
+                        "0.11771, 0.12641, 0.14662, 0.19822, 0.33919, 0.69078, 1.5347", \
+                        "0.18681, 0.19856, 0.22552, 0.28347, 0.40059, 0.70629, 1.5406");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16169, 0.18058, 0.22860, 0.34931, 0.65741, 1.4665, 3.6194", \
-                        "0.16607, 0.18493, 0.23288, 0.35356, 0.66173, 1.4709, 3.6239", \
-                        "0.17793, 0.19666, 0.24432, 0.36475, 0.67319, 1.4828, 3.6360", \
-                        "0.21077, 0.22916, 0.27608, 0.39565, 0.70443, 1.5152, 3.6692", \
-                        "0.29363, 0.31172, 0.35789, 0.47608, 0.78405, 1.5958, 3.7513", \
-                        "0.47500, 0.49427, 0.54227, 0.66212, 0.97039, 1.7825, 3.9395", \
-                        "0.85763, 0.87920, 0.93241, 1.0625, 1.3852, 2.2074, 4.3696");
+                    values ("0.17372, 0.19209, 0.23911, 0.35838, 0.66521, 1.4736, 3.6263", \
+                        "0.17812, 0.19640, 0.24341, 0.36267, 0.66959, 1.4781, 3.6307", \
+                        "0.18983, 0.20801, 0.25479, 0.37397, 0.68120, 1.4901, 3.6429", \
+                        "0.22235, 0.24025, 0.28642, 0.40508, 0.71283, 1.5228, 3.6764", \
+                        "0.30483, 0.32250, 0.36807, 0.48562, 0.79286, 1.6038, 3.7586", \
+                        "0.48665, 0.50535, 0.55256, 0.67169, 0.97946, 1.7909, 3.9472", \
+                        "0.87030, 0.89117, 0.94347, 1.0726, 1.3945, 2.2162, 4.3778");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096080, 0.10824, 0.13817, 0.20979, 0.37953, 0.77997, 1.7175", \
-                        "0.10113, 0.11332, 0.14326, 0.21492, 0.38467, 0.78520, 1.7229", \
-                        "0.11527, 0.12756, 0.15769, 0.22953, 0.39938, 0.79988, 1.7375", \
-                        "0.15472, 0.16701, 0.19736, 0.26966, 0.44003, 0.84088, 1.7785", \
-                        "0.25310, 0.26529, 0.29545, 0.36800, 0.53920, 0.94110, 1.8799", \
-                        "0.46597, 0.48226, 0.51899, 0.59508, 0.76705, 1.1707, 2.1122", \
-                        "0.89160, 0.91459, 0.96729, 1.0758, 1.2786, 1.6871, 2.6330");
+                    values ("0.10304, 0.11464, 0.14360, 0.21394, 0.38189, 0.77941, 1.7118", \
+                        "0.10815, 0.11974, 0.14874, 0.21910, 0.38709, 0.78463, 1.7168", \
+                        "0.12245, 0.13415, 0.16327, 0.23378, 0.40185, 0.79933, 1.7316", \
+                        "0.16205, 0.17379, 0.20316, 0.27409, 0.44255, 0.84039, 1.7725", \
+                        "0.26045, 0.27212, 0.30149, 0.37274, 0.54198, 0.94081, 1.8741", \
+                        "0.47549, 0.49064, 0.52561, 0.59997, 0.77021, 1.1708, 2.1069", \
+                        "0.90365, 0.92526, 0.97577, 1.0814, 1.2817, 1.6878, 2.6285");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082667, 0.10039, 0.14731, 0.27344, 0.61258, 1.5207, 3.9472", \
-                        "0.082735, 0.10039, 0.14728, 0.27347, 0.61258, 1.5208, 3.9471", \
-                        "0.082673, 0.10033, 0.14727, 0.27342, 0.61252, 1.5208, 3.9472", \
-                        "0.082806, 0.10028, 0.14720, 0.27346, 0.61261, 1.5208, 3.9472", \
-                        "0.083109, 0.10046, 0.14729, 0.27358, 0.61273, 1.5208, 3.9472", \
-                        "0.086524, 0.10386, 0.14988, 0.27431, 0.61279, 1.5209, 3.9472", \
-                        "0.091178, 0.10895, 0.15483, 0.27953, 0.61509, 1.5210, 3.9474");
+                    values ("0.095435, 0.11308, 0.15998, 0.28606, 0.62551, 1.5335, 3.9601", \
+                        "0.095425, 0.11300, 0.16008, 0.28603, 0.62551, 1.5335, 3.9600", \
+                        "0.095455, 0.11284, 0.15986, 0.28617, 0.62546, 1.5335, 3.9600", \
+                        "0.095433, 0.11285, 0.16000, 0.28620, 0.62549, 1.5336, 3.9601", \
+                        "0.095835, 0.11314, 0.15989, 0.28632, 0.62553, 1.5337, 3.9599", \
+                        "0.098857, 0.11653, 0.16220, 0.28701, 0.62563, 1.5338, 3.9601", \
+                        "0.10360, 0.12079, 0.16713, 0.29202, 0.62802, 1.5337, 3.9603");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063561, 0.075266, 0.10441, 0.17336, 0.33011, 0.68792, 1.5365", \
-                        "0.063593, 0.075296, 0.10440, 0.17336, 0.33010, 0.68795, 1.5368", \
-                        "0.063687, 0.075327, 0.10443, 0.17338, 0.33014, 0.68795, 1.5368", \
-                        "0.064346, 0.075897, 0.10487, 0.17364, 0.33027, 0.68805, 1.5370", \
-                        "0.072673, 0.082256, 0.10832, 0.17531, 0.33114, 0.68852, 1.5373", \
-                        "0.11271, 0.12129, 0.14243, 0.19443, 0.33651, 0.69089, 1.5387", \
-                        "0.17987, 0.19239, 0.22100, 0.28039, 0.39896, 0.70587, 1.5441");
+                    values ("0.070694, 0.081913, 0.11014, 0.17761, 0.33228, 0.68748, 1.5325", \
+                        "0.070704, 0.081948, 0.11017, 0.17757, 0.33226, 0.68749, 1.5326", \
+                        "0.070772, 0.081998, 0.11021, 0.17763, 0.33228, 0.68748, 1.5327", \
+                        "0.071435, 0.082548, 0.11063, 0.17789, 0.33246, 0.68760, 1.5327", \
+                        "0.078636, 0.088225, 0.11394, 0.17964, 0.33341, 0.68813, 1.5331", \
+                        "0.11780, 0.12620, 0.14659, 0.19817, 0.33892, 0.69069, 1.5345", \
+                        "0.18662, 0.19837, 0.22543, 0.28353, 0.40096, 0.70626, 1.5404");
                 }
             }
         }

@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0075197;
-            rise_capacitance : 0.0047209;
-            fall_capacitance : 0.010319;
+            capacitance : 0.0079831;
+            rise_capacitance : 0.0051882;
+            fall_capacitance : 0.010778;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010090;
-            rise_capacitance : 0.0010091;
-            fall_capacitance : 0.0010089;
+            capacitance : 0.0010312;
+            rise_capacitance : 0.0010314;
+            fall_capacitance : 0.0010311;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00058245;
-            rise_capacitance : 0.00058218;
-            fall_capacitance : 0.00058272;
+            capacitance : 0.00057739;
+            rise_capacitance : 0.00057710;
+            fall_capacitance : 0.00057769;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.062673;
+            max_capacitance : 0.062097;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15092, 0.16865, 0.21448, 0.33196, 0.63401, 1.4284, 3.5430", \
-                        "0.15515, 0.17288, 0.21864, 0.33605, 0.63820, 1.4326, 3.5473", \
-                        "0.16493, 0.18255, 0.22796, 0.34487, 0.64721, 1.4422, 3.5571", \
-                        "0.18655, 0.20380, 0.24856, 0.36467, 0.66734, 1.4636, 3.5795", \
-                        "0.23538, 0.25256, 0.29698, 0.41229, 0.71469, 1.5124, 3.6297", \
-                        "0.40802, 0.43300, 0.48888, 0.60230, 0.87979, 1.6168, 3.7369", \
-                        "0.74745, 0.78649, 0.87412, 1.0476, 1.3619, 2.0992, 4.0438");
+                    values ("0.16312, 0.18056, 0.22598, 0.34278, 0.64356, 1.4365, 3.5504", \
+                        "0.16736, 0.18479, 0.23014, 0.34695, 0.64795, 1.4410, 3.5548", \
+                        "0.17711, 0.19437, 0.23927, 0.35560, 0.65713, 1.4509, 3.5649", \
+                        "0.19751, 0.21444, 0.25873, 0.37439, 0.67681, 1.4724, 3.5873", \
+                        "0.24567, 0.26254, 0.30649, 0.42135, 0.72353, 1.5210, 3.6378", \
+                        "0.41994, 0.44365, 0.49743, 0.60921, 0.88651, 1.6251, 3.7451", \
+                        "0.76632, 0.80338, 0.88770, 1.0575, 1.3690, 2.1061, 4.0507");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16301, 0.17687, 0.21050, 0.29102, 0.48495, 0.95749, 2.1171", \
-                        "0.16777, 0.18166, 0.21536, 0.29588, 0.48974, 0.96230, 2.1219", \
-                        "0.18108, 0.19493, 0.22862, 0.30918, 0.50306, 0.97563, 2.1352", \
-                        "0.21479, 0.22858, 0.26225, 0.34288, 0.53698, 1.0096, 2.1691", \
-                        "0.29317, 0.30689, 0.34069, 0.42164, 0.61618, 1.0891, 2.2487", \
-                        "0.44117, 0.45507, 0.48930, 0.57205, 0.76863, 1.2435, 2.4049", \
-                        "0.70618, 0.72049, 0.75523, 0.83692, 1.0351, 1.5195, 2.6889");
+                    values ("0.17318, 0.18617, 0.21822, 0.29633, 0.48727, 0.95539, 2.1065", \
+                        "0.17802, 0.19107, 0.22315, 0.30129, 0.49220, 0.96029, 2.1114", \
+                        "0.19140, 0.20446, 0.23664, 0.31487, 0.50574, 0.97377, 2.1248", \
+                        "0.22523, 0.23824, 0.27055, 0.34901, 0.53996, 1.0079, 2.1588", \
+                        "0.30352, 0.31650, 0.34904, 0.42810, 0.61957, 1.0876, 2.2386", \
+                        "0.45219, 0.46539, 0.49821, 0.57858, 0.77204, 1.2416, 2.3938", \
+                        "0.71883, 0.73249, 0.76603, 0.84559, 1.0399, 1.5169, 2.6754");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073277, 0.092111, 0.14279, 0.27869, 0.64309, 1.6169, 4.2176", \
-                        "0.073274, 0.092181, 0.14285, 0.27888, 0.64309, 1.6169, 4.2175", \
-                        "0.073290, 0.092143, 0.14280, 0.27871, 0.64301, 1.6169, 4.2177", \
-                        "0.073264, 0.092114, 0.14272, 0.27884, 0.64311, 1.6169, 4.2177", \
-                        "0.074453, 0.093221, 0.14318, 0.27887, 0.64317, 1.6169, 4.2177", \
-                        "0.10986, 0.12820, 0.16903, 0.28094, 0.64353, 1.6168, 4.2178", \
-                        "0.16048, 0.18719, 0.24726, 0.36675, 0.65780, 1.6179, 4.2179");
+                    values ("0.086923, 0.10566, 0.15646, 0.29264, 0.65689, 1.6306, 4.2314", \
+                        "0.086906, 0.10592, 0.15651, 0.29243, 0.65680, 1.6307, 4.2315", \
+                        "0.086899, 0.10589, 0.15652, 0.29263, 0.65690, 1.6307, 4.2314", \
+                        "0.087006, 0.10587, 0.15644, 0.29255, 0.65679, 1.6306, 4.2314", \
+                        "0.087762, 0.10617, 0.15672, 0.29264, 0.65690, 1.6306, 4.2313", \
+                        "0.12571, 0.14297, 0.18199, 0.29425, 0.65711, 1.6307, 4.2314", \
+                        "0.18422, 0.20928, 0.26535, 0.38073, 0.67097, 1.6309, 4.2316");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070806, 0.084788, 0.12055, 0.20819, 0.41373, 0.88727, 1.9913", \
-                        "0.070795, 0.084742, 0.12057, 0.20818, 0.41370, 0.88726, 1.9913", \
-                        "0.070821, 0.084770, 0.12057, 0.20819, 0.41373, 0.88726, 1.9912", \
-                        "0.074268, 0.087684, 0.12105, 0.20821, 0.41370, 0.88726, 1.9912", \
-                        "0.085288, 0.099086, 0.13331, 0.21177, 0.41374, 0.88728, 1.9913", \
-                        "0.11048, 0.12365, 0.15620, 0.23608, 0.42529, 0.88807, 1.9918", \
-                        "0.16709, 0.18257, 0.21708, 0.29134, 0.47355, 0.91766, 1.9970");
+                    values ("0.079216, 0.092746, 0.12749, 0.21329, 0.41576, 0.88429, 1.9793", \
+                        "0.079203, 0.092773, 0.12748, 0.21330, 0.41577, 0.88429, 1.9793", \
+                        "0.079897, 0.093313, 0.12795, 0.21358, 0.41580, 0.88430, 1.9793", \
+                        "0.085031, 0.098412, 0.13036, 0.21327, 0.41573, 0.88425, 1.9792", \
+                        "0.094415, 0.10841, 0.14303, 0.22066, 0.41574, 0.88426, 1.9793", \
+                        "0.11786, 0.13115, 0.16399, 0.24414, 0.43263, 0.88495, 1.9795", \
+                        "0.17537, 0.19011, 0.22438, 0.29863, 0.47887, 0.92329, 1.9845");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025106, 0.027478, 0.033605, 0.049380, 0.091886, 0.20612, 0.50963", \
-                        "0.025200, 0.027540, 0.033623, 0.049343, 0.091700, 0.20605, 0.50935", \
-                        "0.025904, 0.028189, 0.034205, 0.049910, 0.091578, 0.20603, 0.50943", \
-                        "0.028663, 0.030936, 0.036896, 0.052573, 0.093795, 0.20715, 0.51072", \
-                        "0.035506, 0.038068, 0.044493, 0.060578, 0.10206, 0.21157, 0.51552", \
-                        "0.049257, 0.052507, 0.060463, 0.078946, 0.12233, 0.23242, 0.52774", \
-                        "0.078267, 0.082498, 0.092723, 0.11590, 0.16634, 0.28133, 0.57326");
+                    values ("0.026602, 0.028980, 0.035131, 0.051105, 0.093104, 0.20719, 0.51029", \
+                        "0.026655, 0.028971, 0.035061, 0.050942, 0.092998, 0.20707, 0.51003", \
+                        "0.027422, 0.029674, 0.035649, 0.051373, 0.092878, 0.20709, 0.51024", \
+                        "0.030274, 0.032503, 0.038399, 0.054022, 0.095311, 0.20817, 0.51154", \
+                        "0.037250, 0.039722, 0.046032, 0.062021, 0.10350, 0.21271, 0.51632", \
+                        "0.051166, 0.054288, 0.062049, 0.080362, 0.12370, 0.23386, 0.52857", \
+                        "0.080430, 0.084491, 0.094474, 0.11740, 0.16770, 0.28270, 0.57468");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021628, 0.020382, 0.016937, 0.0074436, -0.018219, -0.087013, -0.27070", \
-                        "0.021364, 0.020117, 0.016689, 0.0071848, -0.018501, -0.087234, -0.27096", \
-                        "0.021066, 0.019814, 0.016381, 0.0068932, -0.018780, -0.087544, -0.27125", \
-                        "0.020821, 0.019568, 0.016127, 0.0066439, -0.019028, -0.087784, -0.27148", \
-                        "0.020602, 0.019332, 0.015882, 0.0064439, -0.019182, -0.087902, -0.27158", \
-                        "0.020556, 0.019264, 0.015792, 0.0063629, -0.019203, -0.087891, -0.27152", \
-                        "0.020890, 0.019574, 0.016059, 0.0066097, -0.018918, -0.087551, -0.27118");
+                    values ("0.023519, 0.022225, 0.018693, 0.0090721, -0.016719, -0.085564, -0.26928", \
+                        "0.023255, 0.021970, 0.018461, 0.0088437, -0.016960, -0.085807, -0.26953", \
+                        "0.022968, 0.021699, 0.018182, 0.0085672, -0.017247, -0.086061, -0.26981", \
+                        "0.022740, 0.021461, 0.017960, 0.0083852, -0.017413, -0.086271, -0.27001", \
+                        "0.022494, 0.021212, 0.017727, 0.0082196, -0.017515, -0.086343, -0.27009", \
+                        "0.022392, 0.021094, 0.017608, 0.0081489, -0.017480, -0.086272, -0.27000", \
+                        "0.022672, 0.021357, 0.017844, 0.0083802, -0.017172, -0.085870, -0.26960");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15092, 0.16865, 0.21448, 0.33196, 0.63401, 1.4284, 3.5430", \
-                        "0.15515, 0.17288, 0.21864, 0.33605, 0.63820, 1.4326, 3.5473", \
-                        "0.16493, 0.18255, 0.22796, 0.34487, 0.64721, 1.4422, 3.5571", \
-                        "0.18655, 0.20380, 0.24856, 0.36467, 0.66734, 1.4636, 3.5795", \
-                        "0.23518, 0.25256, 0.29698, 0.41229, 0.71469, 1.5124, 3.6297", \
-                        "0.33055, 0.34879, 0.39489, 0.51264, 0.81708, 1.6168, 3.7369", \
-                        "0.51680, 0.53694, 0.58688, 0.71112, 1.0266, 1.8396, 3.9692");
+                    values ("0.16312, 0.18056, 0.22598, 0.34278, 0.64356, 1.4365, 3.5504", \
+                        "0.16736, 0.18479, 0.23014, 0.34695, 0.64795, 1.4410, 3.5548", \
+                        "0.17711, 0.19437, 0.23927, 0.35560, 0.65713, 1.4509, 3.5649", \
+                        "0.19751, 0.21444, 0.25873, 0.37439, 0.67681, 1.4724, 3.5873", \
+                        "0.24567, 0.26254, 0.30649, 0.42135, 0.72353, 1.5210, 3.6378", \
+                        "0.34254, 0.36019, 0.40546, 0.52193, 0.82558, 1.6251, 3.7451", \
+                        "0.53090, 0.55027, 0.59927, 0.72232, 1.0363, 1.8480, 3.9773");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16301, 0.17687, 0.21050, 0.29102, 0.48495, 0.95749, 2.1171", \
-                        "0.16777, 0.18166, 0.21536, 0.29588, 0.48974, 0.96230, 2.1219", \
-                        "0.18108, 0.19493, 0.22862, 0.30918, 0.50306, 0.97563, 2.1352", \
-                        "0.21479, 0.22858, 0.26225, 0.34288, 0.53698, 1.0096, 2.1691", \
-                        "0.29317, 0.30689, 0.34069, 0.42164, 0.61618, 1.0891, 2.2487", \
-                        "0.44117, 0.45507, 0.48930, 0.57205, 0.76863, 1.2435, 2.4049", \
-                        "0.70618, 0.72049, 0.75523, 0.83692, 1.0351, 1.5195, 2.6889");
+                    values ("0.17318, 0.18617, 0.21822, 0.29633, 0.48727, 0.95539, 2.1065", \
+                        "0.17802, 0.19107, 0.22315, 0.30129, 0.49220, 0.96029, 2.1114", \
+                        "0.19140, 0.20446, 0.23664, 0.31487, 0.50574, 0.97377, 2.1248", \
+                        "0.22523, 0.23824, 0.27055, 0.34901, 0.53996, 1.0079, 2.1588", \
+                        "0.30352, 0.31650, 0.34904, 0.42810, 0.61957, 1.0876, 2.2386", \
+                        "0.45219, 0.46539, 0.49821, 0.57858, 0.77204, 1.2416, 2.3938", \
+                        "0.71883, 0.73249, 0.76603, 0.84559, 1.0399, 1.5169, 2.6754");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073277, 0.092111, 0.14279, 0.27869, 0.64309, 1.6169, 4.2176", \
-                        "0.073274, 0.092181, 0.14285, 0.27888, 0.64309, 1.6169, 4.2175", \
-                        "0.073290, 0.092143, 0.14280, 0.27871, 0.64301, 1.6169, 4.2177", \
-                        "0.073264, 0.092114, 0.14272, 0.27884, 0.64311, 1.6169, 4.2177", \
-                        "0.074453, 0.093221, 0.14318, 0.27887, 0.64317, 1.6169, 4.2177", \
-                        "0.077374, 0.095975, 0.14560, 0.28079, 0.64353, 1.6168, 4.2178", \
-                        "0.081887, 0.099539, 0.14883, 0.28379, 0.64748, 1.6179, 4.2179");
+                    values ("0.086923, 0.10566, 0.15646, 0.29264, 0.65689, 1.6306, 4.2314", \
+                        "0.086906, 0.10592, 0.15651, 0.29243, 0.65680, 1.6307, 4.2315", \
+                        "0.086899, 0.10589, 0.15652, 0.29263, 0.65690, 1.6307, 4.2314", \
+                        "0.087006, 0.10587, 0.15644, 0.29255, 0.65679, 1.6306, 4.2314", \
+                        "0.087762, 0.10617, 0.15672, 0.29264, 0.65690, 1.6306, 4.2313", \
+                        "0.090184, 0.10869, 0.15835, 0.29374, 0.65711, 1.6307, 4.2314", \
+                        "0.094832, 0.11290, 0.16225, 0.29693, 0.65986, 1.6309, 4.2316");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070806, 0.084788, 0.12055, 0.20819, 0.41373, 0.88727, 1.9913", \
-                        "0.070795, 0.084742, 0.12057, 0.20818, 0.41370, 0.88726, 1.9913", \
-                        "0.070821, 0.084770, 0.12057, 0.20819, 0.41373, 0.88726, 1.9912", \
-                        "0.070843, 0.084808, 0.12055, 0.20821, 0.41370, 0.88726, 1.9912", \
-                        "0.071164, 0.085028, 0.12072, 0.20827, 0.41374, 0.88728, 1.9913", \
-                        "0.075970, 0.089134, 0.12420, 0.21110, 0.41562, 0.88807, 1.9918", \
-                        "0.085757, 0.097937, 0.12987, 0.21324, 0.42071, 0.89864, 1.9970");
+                    values ("0.079216, 0.092746, 0.12749, 0.21329, 0.41576, 0.88429, 1.9793", \
+                        "0.079203, 0.092773, 0.12748, 0.21330, 0.41577, 0.88429, 1.9793", \
+                        "0.079240, 0.092684, 0.12747, 0.21325, 0.41575, 0.88430, 1.9793", \
+                        "0.079261, 0.092710, 0.12749, 0.21327, 0.41573, 0.88425, 1.9792", \
+                        "0.079596, 0.092958, 0.12763, 0.21333, 0.41574, 0.88426, 1.9793", \
+                        "0.084015, 0.096621, 0.13038, 0.21528, 0.41724, 0.88495, 1.9795", \
+                        "0.094118, 0.10593, 0.13688, 0.21763, 0.42042, 0.89314, 1.9845");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.093397, 0.10890, 0.14947, 0.25458, 0.52893, 1.2558, 3.1933", \
-                        "0.099276, 0.11465, 0.15496, 0.25988, 0.53441, 1.2615, 3.1993", \
-                        "0.11320, 0.12832, 0.16828, 0.27305, 0.54788, 1.2756, 3.2137", \
-                        "0.14863, 0.16355, 0.20313, 0.30759, 0.58274, 1.3111, 3.2498", \
-                        "0.23538, 0.25086, 0.29077, 0.39528, 0.67061, 1.3998, 3.3395", \
-                        "0.40802, 0.43300, 0.48888, 0.60230, 0.87979, 1.6104, 3.5515", \
-                        "0.74745, 0.78649, 0.87412, 1.0476, 1.3619, 2.0992, 4.0438");
+                    values ("0.099311, 0.11471, 0.15548, 0.26153, 0.53716, 1.2649, 3.2028", \
+                        "0.10520, 0.12042, 0.16080, 0.26641, 0.54218, 1.2704, 3.2086", \
+                        "0.11946, 0.13442, 0.17428, 0.27930, 0.55503, 1.2839, 3.2228", \
+                        "0.15537, 0.17011, 0.20949, 0.31387, 0.58936, 1.3187, 3.2584", \
+                        "0.24289, 0.25790, 0.29753, 0.40186, 0.67714, 1.4068, 3.3474", \
+                        "0.41994, 0.44365, 0.49743, 0.60921, 0.88651, 1.6171, 3.5588", \
+                        "0.76632, 0.80338, 0.88770, 1.0575, 1.3690, 2.1061, 4.0507");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.084036, 0.097373, 0.13040, 0.21057, 0.40471, 0.87779, 2.0379", \
-                        "0.079453, 0.092978, 0.12621, 0.20654, 0.40089, 0.87408, 2.0343", \
-                        "0.074517, 0.088215, 0.12176, 0.20242, 0.39693, 0.87026, 2.0306", \
-                        "0.071216, 0.085480, 0.11859, 0.19887, 0.39314, 0.86593, 2.0255", \
-                        "0.060212, 0.076889, 0.11485, 0.19894, 0.39049, 0.86084, 2.0173", \
-                        "0.029955, 0.049492, 0.094249, 0.18859, 0.39527, 0.86112, 2.0116", \
-                        "-0.064193, -0.036484, 0.025264, 0.14457, 0.37831, 0.88413, 2.0296");
+                    values ("0.093663, 0.10660, 0.13889, 0.21786, 0.40998, 0.87912, 2.0310", \
+                        "0.089670, 0.10274, 0.13524, 0.21443, 0.40676, 0.87606, 2.0281", \
+                        "0.085275, 0.098537, 0.13138, 0.21097, 0.40371, 0.87333, 2.0256", \
+                        "0.081612, 0.095658, 0.12846, 0.20829, 0.40133, 0.87115, 2.0234", \
+                        "0.069630, 0.085880, 0.12343, 0.20782, 0.40005, 0.86909, 2.0205", \
+                        "0.040022, 0.058636, 0.10218, 0.19577, 0.40294, 0.87144, 2.0204", \
+                        "-0.049684, -0.024256, 0.034803, 0.15170, 0.38389, 0.89041, 2.0417");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064920, 0.084204, 0.13499, 0.27007, 0.62960, 1.5904, 4.1558", \
-                        "0.064871, 0.084223, 0.13498, 0.27003, 0.62966, 1.5903, 4.1558", \
-                        "0.064918, 0.084041, 0.13499, 0.27001, 0.62973, 1.5903, 4.1558", \
-                        "0.064971, 0.084117, 0.13509, 0.26991, 0.62972, 1.5903, 4.1559", \
-                        "0.073427, 0.089933, 0.13637, 0.27007, 0.62980, 1.5904, 4.1558", \
-                        "0.10986, 0.12820, 0.16903, 0.28094, 0.62972, 1.5903, 4.1559", \
-                        "0.16048, 0.18719, 0.24726, 0.36675, 0.65780, 1.5903, 4.1560");
+                    values ("0.076996, 0.096538, 0.14781, 0.28335, 0.64314, 1.6038, 4.1691", \
+                        "0.077073, 0.096593, 0.14787, 0.28330, 0.64314, 1.6037, 4.1692", \
+                        "0.077074, 0.096551, 0.14801, 0.28324, 0.64305, 1.6038, 4.1693", \
+                        "0.077242, 0.096579, 0.14787, 0.28345, 0.64316, 1.6037, 4.1692", \
+                        "0.085126, 0.10211, 0.14918, 0.28352, 0.64308, 1.6038, 4.1692", \
+                        "0.12571, 0.14297, 0.18199, 0.29425, 0.64326, 1.6038, 4.1692", \
+                        "0.18422, 0.20928, 0.26535, 0.38073, 0.67097, 1.6038, 4.1693");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069581, 0.083826, 0.12005, 0.20793, 0.41348, 0.88700, 1.9910", \
-                        "0.070143, 0.084264, 0.12028, 0.20806, 0.41353, 0.88703, 1.9911", \
-                        "0.070614, 0.084577, 0.12047, 0.20810, 0.41353, 0.88703, 1.9910", \
-                        "0.074268, 0.087684, 0.12105, 0.20651, 0.41284, 0.88670, 1.9908", \
-                        "0.085288, 0.099086, 0.13331, 0.21177, 0.40915, 0.88401, 1.9893", \
-                        "0.11048, 0.12365, 0.15620, 0.23608, 0.42529, 0.87766, 1.9831", \
-                        "0.16709, 0.18257, 0.21708, 0.29134, 0.47355, 0.91766, 1.9721");
+                    values ("0.078308, 0.092117, 0.12720, 0.21317, 0.41561, 0.88404, 1.9790", \
+                        "0.078907, 0.092490, 0.12746, 0.21330, 0.41567, 0.88409, 1.9791", \
+                        "0.079897, 0.093313, 0.12795, 0.21358, 0.41580, 0.88414, 1.9791", \
+                        "0.085031, 0.098412, 0.13036, 0.21298, 0.41563, 0.88410, 1.9790", \
+                        "0.094415, 0.10841, 0.14303, 0.22066, 0.41463, 0.88280, 1.9784", \
+                        "0.11786, 0.13115, 0.16399, 0.24414, 0.43263, 0.88174, 1.9754", \
+                        "0.17537, 0.19011, 0.22438, 0.29863, 0.47887, 0.92329, 1.9745");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13382, 0.15140, 0.19643, 0.31157, 0.61084, 1.4037, 3.5179", \
-                        "0.13855, 0.15600, 0.20089, 0.31596, 0.61543, 1.4085, 3.5226", \
-                        "0.15029, 0.16748, 0.21187, 0.32674, 0.62680, 1.4205, 3.5351", \
-                        "0.17967, 0.19661, 0.24054, 0.35506, 0.65573, 1.4506, 3.5660", \
-                        "0.24378, 0.26077, 0.30462, 0.41877, 0.71913, 1.5150, 3.6314", \
-                        "0.37083, 0.38878, 0.43454, 0.55138, 0.85420, 1.6517, 3.7700", \
-                        "0.62691, 0.64709, 0.69718, 0.82154, 1.1365, 1.9473, 4.0743");
+                    values ("0.14508, 0.16218, 0.20639, 0.32046, 0.61893, 1.4114, 3.5253", \
+                        "0.14970, 0.16669, 0.21080, 0.32490, 0.62357, 1.4162, 3.5302", \
+                        "0.16111, 0.17789, 0.22167, 0.33579, 0.63512, 1.4284, 3.5427", \
+                        "0.19016, 0.20679, 0.25029, 0.36427, 0.66431, 1.4587, 3.5737", \
+                        "0.25401, 0.27069, 0.31420, 0.42794, 0.72789, 1.5231, 3.6392", \
+                        "0.38127, 0.39885, 0.44413, 0.56050, 0.86296, 1.6600, 3.7779", \
+                        "0.63822, 0.65782, 0.70713, 0.83079, 1.1453, 1.9557, 4.0824");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10044, 0.11377, 0.14668, 0.22652, 0.42025, 0.89288, 2.0526", \
-                        "0.10559, 0.11896, 0.15191, 0.23182, 0.42560, 0.89826, 2.0580", \
-                        "0.12030, 0.13380, 0.16695, 0.24716, 0.44109, 0.91383, 2.0736", \
-                        "0.16183, 0.17551, 0.20921, 0.29001, 0.48453, 0.95755, 2.1174", \
-                        "0.26648, 0.28031, 0.31433, 0.39610, 0.59191, 1.0661, 2.2268", \
-                        "0.50494, 0.52194, 0.55923, 0.64226, 0.84002, 1.3167, 2.4799", \
-                        "1.0008, 1.0270, 1.0845, 1.1960, 1.4035, 1.8843, 3.0530");
+                    values ("0.10823, 0.12090, 0.15276, 0.23112, 0.42262, 0.89123, 2.0426", \
+                        "0.11340, 0.12615, 0.15805, 0.23650, 0.42807, 0.89670, 2.0481", \
+                        "0.12838, 0.14120, 0.17330, 0.25195, 0.44369, 0.91243, 2.0639", \
+                        "0.17033, 0.18336, 0.21589, 0.29512, 0.48741, 0.95644, 2.1080", \
+                        "0.27512, 0.28835, 0.32138, 0.40159, 0.59510, 1.0652, 2.2176", \
+                        "0.51555, 0.53119, 0.56653, 0.64815, 0.84367, 1.3163, 2.4712", \
+                        "1.0164, 1.0405, 1.0947, 1.2026, 1.4076, 1.8847, 3.0450");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073327, 0.092156, 0.14282, 0.27878, 0.64301, 1.6169, 4.2176", \
-                        "0.073432, 0.092176, 0.14279, 0.27865, 0.64301, 1.6169, 4.2177", \
-                        "0.073257, 0.092236, 0.14275, 0.27879, 0.64309, 1.6168, 4.2176", \
-                        "0.073224, 0.092204, 0.14277, 0.27885, 0.64307, 1.6168, 4.2176", \
-                        "0.074138, 0.092759, 0.14293, 0.27888, 0.64317, 1.6169, 4.2177", \
-                        "0.076090, 0.094574, 0.14468, 0.27991, 0.64317, 1.6169, 4.2178", \
-                        "0.078905, 0.097184, 0.14673, 0.28215, 0.64596, 1.6170, 4.2179");
+                    values ("0.086997, 0.10573, 0.15651, 0.29242, 0.65684, 1.6306, 4.2314", \
+                        "0.087043, 0.10586, 0.15642, 0.29262, 0.65675, 1.6305, 4.2315", \
+                        "0.086927, 0.10587, 0.15654, 0.29258, 0.65677, 1.6305, 4.2315", \
+                        "0.086970, 0.10566, 0.15651, 0.29257, 0.65679, 1.6306, 4.2315", \
+                        "0.087685, 0.10629, 0.15664, 0.29263, 0.65692, 1.6305, 4.2314", \
+                        "0.089273, 0.10787, 0.15823, 0.29371, 0.65702, 1.6307, 4.2316", \
+                        "0.091990, 0.11039, 0.16010, 0.29574, 0.65946, 1.6309, 4.2316");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070592, 0.084658, 0.12061, 0.20829, 0.41380, 0.88734, 1.9913", \
-                        "0.070567, 0.084660, 0.12061, 0.20833, 0.41380, 0.88731, 1.9914", \
-                        "0.070575, 0.084753, 0.12066, 0.20834, 0.41381, 0.88734, 1.9912", \
-                        "0.070802, 0.084913, 0.12093, 0.20851, 0.41390, 0.88737, 1.9914", \
-                        "0.074177, 0.087263, 0.12230, 0.20918, 0.41421, 0.88756, 1.9915", \
-                        "0.10582, 0.11500, 0.14079, 0.21569, 0.41605, 0.88837, 1.9919", \
-                        "0.18385, 0.19596, 0.22470, 0.28360, 0.44101, 0.89277, 1.9939");
+                    values ("0.079225, 0.092890, 0.12773, 0.21346, 0.41588, 0.88431, 1.9794", \
+                        "0.079231, 0.092874, 0.12776, 0.21347, 0.41588, 0.88436, 1.9792", \
+                        "0.079251, 0.092952, 0.12780, 0.21357, 0.41591, 0.88432, 1.9794", \
+                        "0.079551, 0.093193, 0.12809, 0.21376, 0.41603, 0.88438, 1.9794", \
+                        "0.082245, 0.095291, 0.12950, 0.21451, 0.41641, 0.88464, 1.9794", \
+                        "0.11141, 0.12065, 0.14671, 0.22089, 0.41845, 0.88561, 1.9800", \
+                        "0.19026, 0.20189, 0.22979, 0.28740, 0.44360, 0.89058, 1.9823");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021355, 0.023954, 0.030563, 0.047260, 0.090380, 0.20444, 0.50767", \
-                        "0.021522, 0.024091, 0.030666, 0.047359, 0.090521, 0.20462, 0.50787", \
-                        "0.022188, 0.024701, 0.031173, 0.047839, 0.091146, 0.20539, 0.50872", \
-                        "0.024628, 0.027097, 0.033492, 0.050111, 0.093573, 0.20808, 0.51159", \
-                        "0.030943, 0.033433, 0.039862, 0.056473, 0.099935, 0.21467, 0.51846", \
-                        "0.044321, 0.046937, 0.053620, 0.070572, 0.11442, 0.22955, 0.53386", \
-                        "0.072205, 0.075103, 0.082315, 0.10018, 0.14538, 0.26222, 0.56821");
+                    values ("0.023271, 0.025775, 0.032230, 0.048724, 0.091696, 0.20569, 0.50886", \
+                        "0.023412, 0.025900, 0.032326, 0.048834, 0.091850, 0.20587, 0.50906", \
+                        "0.024005, 0.026449, 0.032811, 0.049345, 0.092516, 0.20667, 0.50993", \
+                        "0.026388, 0.028809, 0.035130, 0.051659, 0.095007, 0.20941, 0.51283", \
+                        "0.032687, 0.035137, 0.041505, 0.058039, 0.10142, 0.21605, 0.51974", \
+                        "0.046124, 0.048693, 0.055293, 0.072164, 0.11594, 0.23096, 0.53519", \
+                        "0.074145, 0.076965, 0.084059, 0.10181, 0.14693, 0.26370, 0.56959");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012380, 0.011089, 0.0075632, -0.0020087, -0.027730, -0.096500, -0.28020", \
-                        "0.012332, 0.011045, 0.0075221, -0.0020412, -0.027756, -0.096523, -0.28022", \
-                        "0.012329, 0.011047, 0.0075450, -0.0019931, -0.027682, -0.096440, -0.28013", \
-                        "0.012511, 0.011232, 0.0077572, -0.0017222, -0.027361, -0.096087, -0.27976", \
-                        "0.013399, 0.012095, 0.0086014, -0.00085210, -0.026419, -0.095075, -0.27872", \
-                        "0.016078, 0.014721, 0.011135, 0.0016040, -0.023957, -0.092616, -0.27614", \
-                        "0.022752, 0.021339, 0.017625, 0.0078789, -0.017853, -0.086508, -0.27015");
+                    values ("0.013187, 0.011871, 0.0083159, -0.0012765, -0.027005, -0.095783, -0.27948", \
+                        "0.013141, 0.011829, 0.0082760, -0.0013083, -0.027032, -0.095808, -0.27950", \
+                        "0.013146, 0.011841, 0.0083071, -0.0012564, -0.026958, -0.095719, -0.27941", \
+                        "0.013335, 0.012040, 0.0085347, -0.00097670, -0.026634, -0.095366, -0.27904", \
+                        "0.014195, 0.012889, 0.0093786, -0.000098152, -0.025684, -0.094351, -0.27800", \
+                        "0.016829, 0.015479, 0.011898, 0.0023612, -0.023217, -0.091891, -0.27542", \
+                        "0.023454, 0.022053, 0.018355, 0.0086243, -0.017108, -0.085775, -0.26943");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10054, 0.11629, 0.15710, 0.26211, 0.53617, 1.2628, 3.2002", \
-                        "0.10524, 0.12086, 0.16144, 0.26641, 0.54075, 1.2676, 3.2052", \
-                        "0.11670, 0.13203, 0.17225, 0.27719, 0.55208, 1.2796, 3.2176", \
-                        "0.14203, 0.15710, 0.19683, 0.30131, 0.57646, 1.3047, 3.2432", \
-                        "0.18898, 0.20416, 0.24393, 0.34815, 0.62324, 1.3522, 3.2915", \
-                        "0.27466, 0.29058, 0.33172, 0.43856, 0.71699, 1.4485, 3.3898", \
-                        "0.43749, 0.45538, 0.50035, 0.61345, 0.90246, 1.6485, 3.6002");
+                    values ("0.10992, 0.12542, 0.16579, 0.27044, 0.54441, 1.2710, 3.2085", \
+                        "0.11457, 0.12996, 0.17016, 0.27478, 0.54900, 1.2759, 3.2135", \
+                        "0.12600, 0.14117, 0.18111, 0.28571, 0.56039, 1.2879, 3.2258", \
+                        "0.15126, 0.16621, 0.20571, 0.30994, 0.58480, 1.3130, 3.2515", \
+                        "0.19812, 0.21318, 0.25279, 0.35682, 0.63165, 1.3604, 3.2997", \
+                        "0.28386, 0.29960, 0.34053, 0.44718, 0.72542, 1.4567, 3.3980", \
+                        "0.44726, 0.46488, 0.50935, 0.62203, 0.91087, 1.6568, 3.6083");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10044, 0.11377, 0.14668, 0.22652, 0.42025, 0.89288, 2.0526", \
-                        "0.10559, 0.11896, 0.15191, 0.23182, 0.42560, 0.89826, 2.0580", \
-                        "0.12030, 0.13380, 0.16695, 0.24716, 0.44109, 0.91383, 2.0736", \
-                        "0.16183, 0.17551, 0.20921, 0.29001, 0.48453, 0.95755, 2.1174", \
-                        "0.26648, 0.28031, 0.31433, 0.39610, 0.59191, 1.0661, 2.2268", \
-                        "0.50494, 0.52194, 0.55923, 0.64226, 0.84002, 1.3167, 2.4799", \
-                        "1.0008, 1.0270, 1.0845, 1.1960, 1.4035, 1.8843, 3.0530");
+                    values ("0.10823, 0.12090, 0.15276, 0.23112, 0.42262, 0.89123, 2.0426", \
+                        "0.11340, 0.12615, 0.15805, 0.23650, 0.42807, 0.89670, 2.0481", \
+                        "0.12838, 0.14120, 0.17330, 0.25195, 0.44369, 0.91243, 2.0639", \
+                        "0.17033, 0.18336, 0.21589, 0.29512, 0.48741, 0.95644, 2.1080", \
+                        "0.27512, 0.28835, 0.32138, 0.40159, 0.59510, 1.0652, 2.2176", \
+                        "0.51555, 0.53119, 0.56653, 0.64815, 0.84367, 1.3163, 2.4712", \
+                        "1.0164, 1.0405, 1.0947, 1.2026, 1.4076, 1.8847, 3.0450");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066236, 0.085031, 0.13550, 0.27006, 0.62974, 1.5904, 4.1558", \
-                        "0.066217, 0.085030, 0.13551, 0.27005, 0.62975, 1.5904, 4.1557", \
-                        "0.066310, 0.085016, 0.13548, 0.27005, 0.62976, 1.5904, 4.1557", \
-                        "0.066156, 0.084987, 0.13546, 0.26993, 0.62977, 1.5904, 4.1558", \
-                        "0.067584, 0.086141, 0.13622, 0.27022, 0.62974, 1.5903, 4.1559", \
-                        "0.069560, 0.087959, 0.13776, 0.27225, 0.63060, 1.5904, 4.1559", \
-                        "0.072605, 0.090547, 0.13996, 0.27411, 0.63395, 1.5922, 4.1560");
+                    values ("0.079640, 0.098361, 0.14874, 0.28355, 0.64305, 1.6037, 4.1693", \
+                        "0.079663, 0.098306, 0.14894, 0.28354, 0.64314, 1.6038, 4.1692", \
+                        "0.079560, 0.098305, 0.14895, 0.28348, 0.64315, 1.6038, 4.1692", \
+                        "0.079580, 0.098464, 0.14887, 0.28355, 0.64314, 1.6038, 4.1693", \
+                        "0.080730, 0.099523, 0.14947, 0.28357, 0.64308, 1.6038, 4.1693", \
+                        "0.082385, 0.10103, 0.15115, 0.28576, 0.64380, 1.6038, 4.1692", \
+                        "0.085020, 0.10343, 0.15302, 0.28758, 0.64742, 1.6057, 4.1694");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070592, 0.084658, 0.12061, 0.20829, 0.41380, 0.88734, 1.9913", \
-                        "0.070567, 0.084660, 0.12061, 0.20833, 0.41380, 0.88731, 1.9914", \
-                        "0.070575, 0.084753, 0.12066, 0.20834, 0.41381, 0.88734, 1.9912", \
-                        "0.070802, 0.084913, 0.12093, 0.20851, 0.41390, 0.88737, 1.9914", \
-                        "0.074177, 0.087263, 0.12230, 0.20918, 0.41421, 0.88756, 1.9915", \
-                        "0.10582, 0.11500, 0.14079, 0.21569, 0.41605, 0.88837, 1.9919", \
-                        "0.18385, 0.19596, 0.22470, 0.28360, 0.44101, 0.89277, 1.9939");
+                    values ("0.079225, 0.092890, 0.12773, 0.21346, 0.41588, 0.88431, 1.9794", \
+                        "0.079231, 0.092874, 0.12776, 0.21347, 0.41588, 0.88436, 1.9792", \
+                        "0.079251, 0.092952, 0.12780, 0.21357, 0.41591, 0.88432, 1.9794", \
+                        "0.079551, 0.093193, 0.12809, 0.21376, 0.41603, 0.88438, 1.9794", \
+                        "0.082245, 0.095291, 0.12950, 0.21451, 0.41641, 0.88464, 1.9794", \
+                        "0.11141, 0.12065, 0.14671, 0.22089, 0.41845, 0.88561, 1.9800", \
+                        "0.19026, 0.20189, 0.22979, 0.28740, 0.44360, 0.89058, 1.9823");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13382, 0.15140, 0.19643, 0.31157, 0.61084, 1.4037, 3.5179", \
-                        "0.13855, 0.15600, 0.20089, 0.31596, 0.61543, 1.4085, 3.5226", \
-                        "0.15029, 0.16748, 0.21187, 0.32674, 0.62680, 1.4205, 3.5351", \
-                        "0.17967, 0.19661, 0.24054, 0.35506, 0.65573, 1.4506, 3.5660", \
-                        "0.24378, 0.26077, 0.30462, 0.41877, 0.71913, 1.5150, 3.6314", \
-                        "0.37083, 0.38878, 0.43454, 0.55138, 0.85420, 1.6517, 3.7700", \
-                        "0.62691, 0.64709, 0.69718, 0.82154, 1.1365, 1.9473, 4.0743");
+                    values ("0.14508, 0.16218, 0.20639, 0.32046, 0.61893, 1.4114, 3.5253", \
+                        "0.14970, 0.16669, 0.21080, 0.32490, 0.62357, 1.4162, 3.5302", \
+                        "0.16111, 0.17789, 0.22167, 0.33579, 0.63512, 1.4284, 3.5427", \
+                        "0.19016, 0.20679, 0.25029, 0.36427, 0.66431, 1.4587, 3.5737", \
+                        "0.25401, 0.27069, 0.31420, 0.42794, 0.72789, 1.5231, 3.6392", \
+                        "0.38127, 0.39885, 0.44413, 0.56050, 0.86296, 1.6600, 3.7779", \
+                        "0.63822, 0.65782, 0.70713, 0.83079, 1.1453, 1.9557, 4.0824");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.094710, 0.10793, 0.14067, 0.22040, 0.41419, 0.88696, 2.0468", \
-                        "0.10027, 0.11354, 0.14634, 0.22610, 0.41993, 0.89268, 2.0525", \
-                        "0.11596, 0.12934, 0.16242, 0.24240, 0.43637, 0.90910, 2.0690", \
-                        "0.15878, 0.17237, 0.20585, 0.28651, 0.48087, 0.95395, 2.1138", \
-                        "0.26433, 0.27796, 0.31176, 0.39334, 0.58894, 1.0630, 2.2237", \
-                        "0.50292, 0.51991, 0.55716, 0.63991, 0.83744, 1.3139, 2.4770", \
-                        "0.99838, 1.0246, 1.0821, 1.1937, 1.4011, 1.8817, 3.0501");
+                    values ("0.10211, 0.11473, 0.14648, 0.22487, 0.41658, 0.88546, 2.0371", \
+                        "0.10775, 0.12039, 0.15215, 0.23060, 0.42230, 0.89118, 2.0429", \
+                        "0.12355, 0.13641, 0.16842, 0.24702, 0.43881, 0.90767, 2.0594", \
+                        "0.16676, 0.17974, 0.21214, 0.29128, 0.48345, 0.95256, 2.1043", \
+                        "0.27262, 0.28567, 0.31844, 0.39843, 0.59174, 1.0618, 2.2143", \
+                        "0.51333, 0.52891, 0.56418, 0.64544, 0.84069, 1.3131, 2.4679", \
+                        "1.0137, 1.0379, 1.0921, 1.2000, 1.4048, 1.8817, 3.0418");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073327, 0.092156, 0.14282, 0.27878, 0.64301, 1.6169, 4.2176", \
-                        "0.073432, 0.092176, 0.14279, 0.27865, 0.64301, 1.6169, 4.2177", \
-                        "0.073257, 0.092236, 0.14275, 0.27879, 0.64309, 1.6168, 4.2176", \
-                        "0.073224, 0.092204, 0.14277, 0.27885, 0.64307, 1.6168, 4.2176", \
-                        "0.074138, 0.092759, 0.14293, 0.27888, 0.64317, 1.6169, 4.2177", \
-                        "0.076090, 0.094574, 0.14468, 0.27991, 0.64317, 1.6169, 4.2178", \
-                        "0.078905, 0.097184, 0.14673, 0.28215, 0.64596, 1.6170, 4.2179");
+                    values ("0.086997, 0.10573, 0.15651, 0.29242, 0.65684, 1.6306, 4.2314", \
+                        "0.087043, 0.10586, 0.15642, 0.29262, 0.65675, 1.6305, 4.2315", \
+                        "0.086927, 0.10587, 0.15654, 0.29258, 0.65677, 1.6305, 4.2315", \
+                        "0.086970, 0.10566, 0.15651, 0.29257, 0.65679, 1.6306, 4.2315", \
+                        "0.087685, 0.10629, 0.15664, 0.29263, 0.65692, 1.6305, 4.2314", \
+                        "0.089273, 0.10787, 0.15823, 0.29371, 0.65702, 1.6307, 4.2316", \
+                        "0.091990, 0.11039, 0.16010, 0.29574, 0.65946, 1.6309, 4.2316");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069005, 0.083374, 0.11975, 0.20771, 0.41335, 0.88693, 1.9910", \
-                        "0.069033, 0.083450, 0.11979, 0.20778, 0.41335, 0.88692, 1.9910", \
-                        "0.069116, 0.083432, 0.11979, 0.20774, 0.41336, 0.88695, 1.9909", \
-                        "0.069455, 0.083739, 0.11998, 0.20785, 0.41343, 0.88696, 1.9910", \
-                        "0.073146, 0.086166, 0.12131, 0.20853, 0.41372, 0.88711, 1.9910", \
-                        "0.10558, 0.11461, 0.14003, 0.21507, 0.41551, 0.88797, 1.9916", \
-                        "0.18333, 0.19573, 0.22429, 0.28359, 0.44074, 0.89239, 1.9935");
+                    values ("0.077699, 0.091645, 0.12689, 0.21302, 0.41551, 0.88397, 1.9790", \
+                        "0.077703, 0.091631, 0.12687, 0.21301, 0.41548, 0.88400, 1.9790", \
+                        "0.077773, 0.091679, 0.12695, 0.21301, 0.41551, 0.88401, 1.9791", \
+                        "0.078116, 0.091889, 0.12711, 0.21308, 0.41555, 0.88402, 1.9790", \
+                        "0.081155, 0.094146, 0.12850, 0.21388, 0.41595, 0.88425, 1.9791", \
+                        "0.11114, 0.12025, 0.14587, 0.22024, 0.41797, 0.88521, 1.9798", \
+                        "0.19005, 0.20185, 0.22952, 0.28736, 0.44338, 0.89021, 1.9820");
                 }
             }
         }
