@@ -489,6 +489,23 @@ fn notch_filler(a: &Rect, b: &Rect, space: i64) -> Option<Rect> {
     }
 }
 
+/// Where a signal pin's way out leaves the cell ([`Layout::pin_exit`]).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Exit {
+    /// Along the met1 track at y `track` to the left or right cell edge.
+    LeftEdge { track: i64 },
+    RightEdge { track: i64 },
+    /// Up to met2 through a via2 at `(x, y)`.
+    Via2 { x: i64, y: i64 },
+}
+
+/// A signal pin's way out: the via landing on its li1 and where the route leaves.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct PinExit {
+    pub via: (i64, i64),
+    pub exit: Exit,
+}
+
 /// The row for gate contacts: a multiple of the li1 grid pitch nearest the middle of
 /// the legal window, or the middle itself (on the 5 nm grid) when no multiple fits.
 fn pad_row(lo: i64, hi: i64) -> i64 {
@@ -550,16 +567,74 @@ impl Layout {
         })
     }
 
-    /// A point on `net`'s li1 where a block router can drop a via: the mcon fits inside
-    /// the li1 and its met1 pad keeps clear of other nets' met1. None when the pin is
-    /// unreachable from met1.
-    pub fn pin_access_point(&self, net: &str) -> Option<(i64, i64)> {
-        let h = half(RULES.mcon_size);
-        self.net_shapes(Layer::Li1, net).find_map(|s| {
-            let xs = (s.rect.x0 + h..=s.rect.x1 - h).step_by(5);
-            xs.flat_map(|x| (s.rect.y0 + h..=s.rect.y1 - h).step_by(5).map(move |y| (x, y)))
-                .find(|&(x, y)| self.legal_access_pad(net, x, y).is_some())
-        })
+    /// How a block router leaves signal pin `net`, or None when the pin is boxed in.
+    ///
+    /// Modelled on OpenROAD's detailed router (TritonRoute) in the sky130hd flow, which
+    /// reaches an li1 pin through a via landing on it and then routes on its grid: the met1
+    /// tracks ([`tech::MET1_TRACKS_Y`]), the met2 tracks ([`tech::MET2_TRACKS_X`]) and the
+    /// lines through the landing. The pin has a way out when some via landing (mcon inside
+    /// the pin's li1, met1 pad clear of other nets' met1: [`Layout::legal_access_pad`])
+    /// 1. takes a via2 up right there, or
+    /// 2. joins a met1 track by a straight vertical jog, and then takes a via2 up at the
+    ///    jog's end, or runs along the track to the left or right cell edge, or to a met2
+    ///    track where it takes a via2 up.
+    /// A via2 is the kit's M1M2_PR, the one via the router lays between met1 and met2 (its
+    /// met1 pad 0.32 um along x, met1's direction; its met2 pad 0.32 um along y, met2's),
+    /// and from it a met2 wire runs straight up or down to the top or bottom cell edge.
+    /// Jogs and wires are minimum width (0.14 um). Every pad and wire keeps met1 (met2)
+    /// spacing from every met1 (met2) shape of another net in the cell: rails, other pins,
+    /// internal nets, the VDDL strip. Spacing is taken per axis (a corner closer than the
+    /// rule in both x and y counts as too close), as [`Layout::legal_access_pad`] does.
+    /// Each pin is checked alone: two pins may count on the same free track.
+    pub fn pin_exit(&self, net: &str) -> Option<PinExit> {
+        let r = RULES;
+        let w = half(r.met1_width);
+        let m1_clear = |rect: &Rect| self.shapes.iter().filter(|s| s.layer == Layer::Met1 && s.net.as_deref() != Some(net)).all(|s| s.rect.is_spaced(rect, r.met1_space));
+        let m2_clear = |rect: &Rect| self.shapes.iter().filter(|s| s.layer == Layer::Met2 && s.net.as_deref() != Some(net)).all(|s| s.rect.is_spaced(rect, r.met2_space));
+        let via2_up = |x: i64, y: i64| {
+            let c = half(r.via_size);
+            let met2_wire = |to: i64| m2_clear(&Rect::new(x - half(r.met2_width), y.min(to), x + half(r.met2_width), y.max(to)));
+            m1_clear(&around(x, y, c + r.met1_encl_via_end, c + r.met1_encl_via))
+                && m2_clear(&around(x, y, c + r.met2_encl_via, c + r.met2_encl_via_end))
+                && (met2_wire(0) || met2_wire(self.template.height))
+        };
+        let (t0, tp) = tech::MET1_TRACKS_Y;
+        let tracks: Vec<i64> = (0..).map(|k| t0 + k * tp).take_while(|&y| y < self.template.height).collect();
+        let (m0, mp) = tech::MET2_TRACKS_X;
+        let columns: Vec<i64> = (0..).map(|k| m0 + k * mp).take_while(|&x| x < self.width).collect();
+        let h = half(r.mcon_size);
+        for s in self.net_shapes(Layer::Li1, net) {
+            for x in (s.rect.x0 + h..=s.rect.x1 - h).step_by(5) {
+                for y in (s.rect.y0 + h..=s.rect.y1 - h).step_by(5) {
+                    if self.legal_access_pad(net, x, y).is_none() {
+                        continue;
+                    }
+                    let found = |exit| Some(PinExit { via: (x, y), exit });
+                    if via2_up(x, y) {
+                        return found(Exit::Via2 { x, y });
+                    }
+                    for &track in &tracks {
+                        if !m1_clear(&Rect::new(x - w, y.min(track) - w, x + w, y.max(track) + w)) {
+                            continue;
+                        }
+                        let along = |to: i64| m1_clear(&Rect::new(x.min(to) - w, track - w, x.max(to) + w, track + w));
+                        if via2_up(x, track) {
+                            return found(Exit::Via2 { x, y: track });
+                        }
+                        if along(0) {
+                            return found(Exit::LeftEdge { track });
+                        }
+                        if along(self.width) {
+                            return found(Exit::RightEdge { track });
+                        }
+                        if let Some(&c) = columns.iter().find(|&&c| along(c) && via2_up(c, track)) {
+                            return found(Exit::Via2 { x: c, y: track });
+                        }
+                    }
+                }
+            }
+        }
+        None
     }
 
     /// Fill every gap narrower than the layer spacing between two shapes of one net that

@@ -163,7 +163,7 @@ fn shape_layer(l: Layer) -> Option<ShapeLayer> {
 
 impl RouteScript {
     /// Wire `layout` with the routers as this script directs, fill same-net notches, and
-    /// make sure a block router can land a via on every signal pin. Pins left unreachable
+    /// make sure a block router can leave every signal pin on met1 ([`Layout::pin_exit`]). Pins left unreachable
     /// by a pass get a reserved landing (on a terminal, else on a free grid node near one)
     /// and the cell is routed again; after a failed pass, the pins with room on a terminal
     /// are reserved there, then each reserved landing moves to its next spot, for at most
@@ -204,7 +204,7 @@ impl RouteScript {
                     }
                     first_failure.get_or_insert_with(|| {
                         anyhow::anyhow!(
-                            "{}: pins {} have no spot where a block router can land a via (met1 pad 0.14 um clear of other met1): change the column order or router script",
+                            "{}: pins {} have no way out for a block router: no via landing (met1 pad 0.14 um clear of other met1) joins a met1 track (y = 0.17 + k*0.34 um) that reaches a side edge, or a via2 on a met2 track with met2 free to the top or bottom edge: change the column order or router script",
                             layout.name,
                             unreachable.join(", ")
                         )
@@ -353,8 +353,9 @@ fn landing_spots(base: &Layout, pin: &str) -> Vec<Spot> {
     ordered
 }
 
+/// Signal pins a block router cannot leave on met1 ([`Layout::pin_exit`]).
 fn unreachable_pins(layout: &Layout) -> Vec<String> {
-    layout.signal_pins().into_iter().filter(|p| layout.pin_access_point(p).is_none()).map(String::from).collect()
+    layout.signal_pins().into_iter().filter(|p| layout.pin_exit(p).is_none()).map(String::from).collect()
 }
 
 #[cfg(test)]

@@ -536,6 +536,15 @@ pub fn double_height() -> Template {
     }
 }
 
+/// Routing tracks of a block router on sky130hd (ORFS `make_tracks.tcl`, matching the
+/// kit tech LEF's met1 PITCH 0.34 / OFFSET 0.17 and met2 PITCH 0.46 / OFFSET 0.23):
+/// `(offset, pitch)` from the die origin. With the core origin on the site and row grid
+/// (blocks/domains places it 10 sites and 4 rows in), rows of 2.72 um = 8 met1 pitches put
+/// the horizontal met1 tracks at the same cell-relative heights in every row, flipped or
+/// not, and the 0.46 um met2 pitch keeps the met2 tracks at the same cell-relative x.
+pub const MET1_TRACKS_Y: (i64, i64) = (170, 340);
+pub const MET2_TRACKS_X: (i64, i64) = (230, 460);
+
 /// Name of the met2 low-supply rail in the double-height template, and its centre y.
 pub const VDDL_NET: &str = "VDDL";
 

@@ -30,7 +30,7 @@ MACRO gatelabs__lsiso_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 7.635 4.085 7.805 4.415 ;
+                RECT 8.115 4.085 8.285 4.415 ;
         END
     END SLEEP
     PIN VDDL
@@ -78,17 +78,16 @@ MACRO gatelabs__lsiso_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 8.355 2.975 8.525 3.645 ;
+                RECT 7.395 2.975 7.565 3.645 ;
                 RECT 7.875 4.855 8.045 5.185 ;
-                RECT 7.875 3.145 8.525 3.315 ;
+                RECT 7.395 3.145 7.565 3.825 ;
                 RECT 7.875 4.845 8.045 5.185 ;
-                RECT 7.875 3.145 8.045 3.315 ;
+                RECT 7.395 3.655 7.565 3.825 ;
                 RECT 7.875 4.845 8.045 5.015 ;
             LAYER met1 ;
-                RECT 6.690 3.160 8.030 3.300 ;
-                RECT 6.690 3.160 6.830 5.000 ;
-                RECT 6.690 4.860 8.030 5.000 ;
-                RECT 7.815 3.115 8.105 3.345 ;
+                RECT 7.410 3.670 7.550 5.000 ;
+                RECT 7.410 4.860 8.030 5.000 ;
+                RECT 7.365 3.595 7.595 3.885 ;
                 RECT 7.815 4.815 8.105 5.045 ;
         END
     END X
@@ -107,19 +106,19 @@ MACRO gatelabs__lsiso_1
             RECT 5.475 2.975 5.645 3.305 ;
             RECT 5.955 2.975 6.125 3.305 ;
             RECT 6.435 2.975 6.605 3.305 ;
-            RECT 7.395 2.975 7.565 3.645 ;
+            RECT 8.355 2.975 8.525 3.645 ;
             RECT 7.395 4.855 7.565 5.185 ;
             RECT 8.355 4.855 8.525 5.185 ;
             RECT 5.715 4.085 5.885 4.415 ;
             RECT 6.195 4.085 6.365 4.415 ;
-            RECT 8.115 4.085 8.285 4.415 ;
+            RECT 7.635 4.085 7.805 4.415 ;
             RECT 3.075 3.095 3.245 3.425 ;
             RECT 0.675 2.015 0.845 2.345 ;
             RECT 7.875 2.015 8.045 2.345 ;
             RECT 0.000 -0.085 8.740 0.085 ;
             RECT 0.000 5.355 8.740 5.525 ;
             RECT 5.955 2.635 6.125 3.305 ;
-            RECT 7.395 2.635 7.565 3.645 ;
+            RECT 8.355 2.635 8.525 3.645 ;
             RECT 0.675 2.015 0.845 2.805 ;
             RECT 7.875 2.015 8.045 2.805 ;
             RECT 1.635 0.255 1.805 0.765 ;
@@ -133,15 +132,14 @@ MACRO gatelabs__lsiso_1
             RECT 1.635 2.125 1.805 2.295 ;
             RECT 2.595 0.255 2.765 0.765 ;
             RECT 6.435 2.125 6.605 3.145 ;
-            RECT 6.435 2.975 6.845 3.145 ;
-            RECT 6.675 2.975 6.845 4.845 ;
-            RECT 5.715 4.675 6.845 4.845 ;
+            RECT 6.435 2.975 7.085 3.145 ;
+            RECT 6.915 2.975 7.085 4.335 ;
+            RECT 6.915 4.165 7.805 4.335 ;
+            RECT 6.915 4.165 7.085 4.845 ;
+            RECT 5.715 4.675 7.085 4.845 ;
             RECT 5.715 4.165 5.885 4.845 ;
-            RECT 6.675 3.825 7.325 3.995 ;
             RECT 2.595 0.595 2.765 0.765 ;
             RECT 6.435 2.125 6.605 2.295 ;
-            RECT 7.155 3.825 7.325 3.995 ;
-            RECT 8.115 4.165 8.285 4.335 ;
             RECT 3.555 0.255 3.965 0.425 ;
             RECT 3.795 0.255 3.965 2.295 ;
             RECT 3.555 2.125 3.965 2.295 ;
@@ -168,7 +166,6 @@ MACRO gatelabs__lsiso_1
             RECT 3.725 0.255 3.795 0.585 ;
             RECT 3.725 1.795 3.795 2.295 ;
             RECT 3.555 1.785 3.725 1.795 ;
-            RECT 6.605 2.975 6.675 3.305 ;
             RECT 3.725 1.785 3.795 1.795 ;
         LAYER met1 ;
             RECT 3.000 1.970 3.320 2.290 ;
@@ -178,16 +175,11 @@ MACRO gatelabs__lsiso_1
             RECT 1.575 2.095 1.865 2.325 ;
             RECT 2.610 0.610 6.590 0.750 ;
             RECT 6.450 0.610 6.590 2.280 ;
-            RECT 7.170 3.840 8.270 3.980 ;
-            RECT 8.130 3.840 8.270 4.320 ;
             RECT 2.535 0.565 2.825 0.795 ;
             RECT 6.375 2.095 6.665 2.325 ;
-            RECT 7.095 3.795 7.385 4.025 ;
-            RECT 8.085 4.105 8.315 4.395 ;
             RECT 2.130 1.630 3.710 1.770 ;
             RECT 3.495 1.585 3.785 1.815 ;
             RECT 2.055 1.585 2.345 1.815 ;
-            RECT 8.085 3.980 8.270 4.105 ;
         LAYER mcon ;
             RECT 3.075 2.045 3.245 2.215 ;
             RECT 3.075 3.175 3.245 3.345 ;
@@ -195,11 +187,9 @@ MACRO gatelabs__lsiso_1
             RECT 1.635 2.125 1.805 2.295 ;
             RECT 2.595 0.595 2.765 0.765 ;
             RECT 6.435 2.125 6.605 2.295 ;
-            RECT 7.155 3.825 7.325 3.995 ;
-            RECT 8.115 4.165 8.285 4.335 ;
             RECT 3.555 1.615 3.725 1.785 ;
             RECT 2.115 1.615 2.285 1.785 ;
-            RECT 7.875 3.145 8.045 3.315 ;
+            RECT 7.395 3.655 7.565 3.825 ;
             RECT 7.875 4.845 8.045 5.015 ;
     END
 END gatelabs__lsiso_1
