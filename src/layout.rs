@@ -912,4 +912,45 @@ mod tests {
         let e = generate(&symbolic::parse(&wide, Path::new("w.sym")).unwrap()).unwrap_err();
         assert!(e.message.contains("too wide over the nfet_01v8_lvt strip of line 4"), "{e}");
     }
+
+    /// A met1 ring of another net `margin` outside the bounding box of `pin`'s li1,
+    /// with `open_right` leaving its right wall out.
+    fn ring_around(l: &Layout, pin: &str, margin: i64, open_right: bool) -> Vec<Shape> {
+        let li: Vec<Rect> = l.net_shapes(Layer::Li1, pin).map(|s| s.rect).collect();
+        let (x0, y0) = (li.iter().map(|r| r.x0).min().unwrap() - margin, li.iter().map(|r| r.y0).min().unwrap() - margin);
+        let (x1, y1) = (li.iter().map(|r| r.x1).max().unwrap() + margin, li.iter().map(|r| r.y1).max().unwrap() + margin);
+        let wall = RULES.met1_width;
+        let mut walls = vec![Rect::new(x0 - wall, y0 - wall, x1 + wall, y0), Rect::new(x0 - wall, y1, x1 + wall, y1 + wall), Rect::new(x0 - wall, y0, x0, y1)];
+        if !open_right {
+            walls.push(Rect::new(x1, y0, x1 + wall, y1));
+        }
+        walls.into_iter().map(|rect| Shape { layer: Layer::Met1, rect, net: Some("Q".into()) }).collect()
+    }
+
+    #[test]
+    fn a_pin_boxed_in_on_met1_under_met2_has_no_exit() {
+        let l = tg();
+        for p in l.signal_pins() {
+            assert!(l.pin_exit(p).is_some(), "{p}");
+        }
+        // A ring with room inside for a via2: the router goes up right at the pin.
+        let mut ringed = l.clone();
+        ringed.shapes.extend(ring_around(&l, "EN", 400, false));
+        let exit = ringed.pin_exit("EN").expect("via2 inside the ring");
+        assert!(matches!(exit.exit, Exit::Via2 { .. }), "{exit:?}");
+        // The same ring under a met2 sheet of another net (the VDDL strip of lsiso_1's first layout).
+        let sheet = Shape { layer: Layer::Met2, rect: Rect::new(0, 0, l.width, l.template.height), net: Some(tech::VDDL_NET.into()) };
+        ringed.shapes.push(sheet.clone());
+        assert_eq!(ringed.pin_exit("EN"), None);
+        // Under the sheet, a ring open on the right lets a met1 track out to the right edge.
+        let mut open = l.clone();
+        open.shapes.extend(ring_around(&l, "EN", 400, true));
+        open.shapes.push(sheet);
+        let exit = open.pin_exit("EN").expect("way out to the right");
+        assert!(matches!(exit.exit, Exit::RightEdge { track } if (track - tech::MET1_TRACKS_Y.0) % tech::MET1_TRACKS_Y.1 == 0), "{exit:?}");
+        // A ring too tight for M1M2_PR's met1 pad, with no met2 anywhere: still boxed in.
+        let mut tight = l.clone();
+        tight.shapes.extend(ring_around(&l, "EN", 200, false));
+        assert_eq!(tight.pin_exit("EN"), None);
+    }
 }

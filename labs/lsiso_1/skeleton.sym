@@ -7,5 +7,5 @@ pins A:in SLEEP:in X:out
 strip n w=0.65 : . . . . VGND AB Q AB VGND A QB A VGND A AB
 strip p w=1.00 : . . . . . . . . . . . . VDDL A AB
 strip p w=0.42 row=1 : . . . . . . . . . . . . . . . . . . . . . . Q QB VPWR Q QB
-strip p w=0.84 row=1 : . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . VPWR SLEEP ~M QB X
-strip n w=0.65 row=1 : . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . VGND SLEEP X QB VGND
+strip p w=0.84 row=1 : . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . X QB ~M SLEEP VPWR
+strip n w=0.65 row=1 : . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . VGND QB X SLEEP VGND

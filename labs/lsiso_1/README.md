@@ -19,4 +19,9 @@ Start from `skeleton.sym` / `skeleton.route`, save your files as `lsiso_1.sym` a
 
 The checks are lsup_1's. `sim` drives A to VDDL = 1.0 V and SLEEP to VPWR over all four
 vectors; `contention` holds SLEEP at 0 and sweeps A. The reference's worst flip is
-21.0 ns (ss -40 C, VDDL 1.0 V), its worst static current 1.1 nA.
+21.2 ns (ss -40 C, VDDL 1.0 V), its worst static current 1.1 nA.
+
+`build` also asks that a block router can get out of every signal pin (a via2 up, or a met1
+track to a cell edge; `Layout::pin_exit`). SLEEP's gate sits in the last gate column so
+that X's met1 does not close it in: with SLEEP between X and QB, under the VDDL strip,
+OpenROAD could not route it (tests/cases/lsiso_1/boxed_sleep).
