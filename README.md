@@ -84,7 +84,8 @@ cells/lsup_1` runs the same sweep and prints flip times and static current). Mea
 and what is left: `docs/m3.md`.
 `make domains` (`blocks/domains/`, in `make test`) places the M3 cells among kit cells with
 OpenROAD on mixed unithd/double rows, a VDDL strap on met2 with its own pin, and signs off the
-merged GDS (lsiso_1 left out until its SLEEP pin can be routed: `docs/m3.md`, "Placement in context").
+merged GDS. The builder refuses a cell with a signal pin a block router cannot get out of
+(`Layout::pin_exit`; `docs/m3.md`, "Placement in context").
 
 ## Layout of the repository
 

@@ -256,9 +256,9 @@ Damaged copies, all rejected in the same run (`--damage vddl-short`):
 
 - the VDDL strap shorted to the VPWR rail under it (a met2 riser and a via1 added to a copy of
   `6_final.gds`, x 5.45-5.75 um): Magic 0 and the kit deck 0 (a clean short), netgen
-  `Top level cell failed pin matching`, 16 vs 17 nets, `(no matching net) | Net: VDDL`, the VDDL
-  pins of lsdn_1, lsup_1, lsup_2 on VDD. The run requires netgen to name VDDL, not just fail;
-- the placement check on a DEF copy with lsup_2 one double row up: "VDDL cells on several rows";
+  `Top level cell failed pin matching`, `(no matching net) | Net: VDDL`, the VDDL
+  pins of lsdn_1, lsup_1, lsup_2, lsiso_1 on VDD. The run requires netgen to name VDDL, not just fail;
+- the placement check on a DEF copy with a VDDL cell (lsiso_1 now) one double row up: "VDDL cells on several rows";
 - the VDDL-net check on a powered netlist copy with one VDDL pin on VDD.
 
 `blocks/domains/run.sh damaged-lef` (`make -C blocks domains-damaged`, not in `make test`: a second
@@ -267,29 +267,52 @@ ORFS run, 75 s on two cores): lsup_1's X pin moved off its shapes in the LEF ORF
 GDS: Magic drc(full) 1 (li.6, the landing's li1 pad alone), the kit deck 1 (li.6), netgen
 `Netlists do not match`.
 
-Time, pinned to two cores (`taskset -c 0,1 bash blocks/domains/run.sh`, shared machine under
-load): 163 s (ORFS 96 s, sign-off 32 s, the damaged copy's sign-off 34 s); on a quieter pair of
-cores 96 s.
+Time, pinned to two cores (shared machine under load): 163 s without lsiso_1 when first measured
+(`taskset -c 0,1`; 147 s again before the lsiso_1 fix), 183 s with lsiso_1 (`taskset -c 5,6`,
+ORFS 122 s of it, detailed routing 30 s; the grader tests ran on three other cores meanwhile).
 
-**lsiso_1 does not route in the block** (`blocks/domains/run.sh all`, every M3 cell: FAIL). Its
-SLEEP pin (li1 7.635-7.805 x 4.085-4.415 um, cell coordinates, N) has no way out on met1: X's met1
-on the left (x 6.69-6.83) and above (y 4.86-5.00), an internal net's met1 below (y 3.84-3.98) and
-on the right (x 8.085-8.315 up to y 4.395), and the cell's own VDDL met2 strip (y 3.84-4.32) over
-it, so no via2 either. The one gap, right of the pin between y 4.395 and 4.815, is 0.42 um: one
-0.14 um wire with 0.14 um on each side, off the met1 track grid. TritonRoute ends with one short
-after its 64 iterations (211-363 s of detailed routing, three runs), in either orientation:
-`Short u_lsiso / sleep_h` on met1 at the pin's lower wall (FN, as the placer mirrored it) and
-`Short iso_up / sleep_h` on X's wall (N, one trial with the orientation forced). Magic and the kit
-deck see nothing (a short on one layer is no spacing error); netgen does: `Netlists do not
-match` (run `all`: 455 s in total on two cores under load). The cell passes its own sign-off (its pin-landing check only asks for an L1M1
-via spot, which exists), so this is a cell change, not a block one: lsiso_1 needs a met1 exit for
-SLEEP (e.g. X's met1 not closing the pin in, or the pin moved to the open side). Until then the CI
-block leaves it out (`--without lsiso_1` drops the lines tagged `// lsiso_1` in domains.v).
+**lsiso_1's first layout did not route in the block**: its SLEEP pin (li1 7.635-7.805 x
+4.085-4.415 um, cell coordinates, N) had no way out: X's met1 on the left (x 6.69-6.83) and above
+(y 4.86-5.00), QB's met1 below (y 3.84-3.98) and on the right (x 8.085-8.315 up to y 4.395), and
+the cell's own VDDL met2 strip (y 3.84-4.32) over it. TritonRoute ended with one short after its
+64 iterations (211-363 s of detailed routing, three runs), in either orientation; Magic and the
+kit deck saw nothing, netgen `Netlists do not match`. The cell passed its own sign-off: its
+builder only asked for an L1M1 landing, which existed.
+
+The fix, in the cell and in the builder:
+
+- lsiso_1's NOR is mirrored (`X QB ~M SLEEP VPWR` over `VGND QB X SLEEP VGND`): SLEEP's gate is
+  the last gate column, X's met1 stays left of it, and a met1 track leads from SLEEP's landing
+  to the right edge. The first source is kept as `tests/cases/lsiso_1/boxed_sleep` (a grader case
+  that must fail `build`); the lab skeleton has the new order. Sign-off unchanged: Magic drc(full)
+  and the kit deck 0 between taps, in the array and beside kit rows, abutment 0 of 1772
+  junctions, LVS unique; `gatelabs crossing cells/lsiso_1`: 45 of 45 points, worst flip 21.2 ns
+  (ss -40 C, VDDL 1.0 V), static 1.09 nA. Its Liberty needs `make temps` again (tt checked in
+  build/: SLEEP 2.17 fF, was 2.20).
+- The builder's pin check (`Layout::pin_exit`, src/layout.rs) now asks for a way out of every
+  signal pin as OpenROAD's detailed router finds one in the sky130hd flow: from a legal L1M1
+  landing on the pin, either a via2 right there, or a straight met1 jog to a met1 track
+  (y = 0.17 + k 0.34 um, kit tech LEF / ORFS make_tracks) followed by a via2 at the jog's end, or
+  a wire along the track to a side edge or to a met2 track (x = 0.23 + k 0.46 um) with a via2.
+  The via2 is the kit's M1M2_PR (met1 pad long in x, met2 pad long in y), the via TritonRoute
+  lays in this flow (every via2 of the routed DEFs here is M1M2_PR), with a met2 wire from it
+  straight to the top or bottom edge. Every pad and wire keeps met1/met2 spacing from every
+  other-net shape of the cell (rails, other pins, internal nets, the VDDL strip). The routed
+  isolo_1 showed why via2 at the landing counts: its SLEEP pin sits in an X/AN pocket with no
+  met1 way to an edge, and the router went up right at the pin. With M1M2_PR_M (met2 pad turned)
+  old lsiso_1 would have had a via2 above SLEEP with exactly 0.14 um to spare; the router left a
+  short there instead, so the check does not count turned vias. Each pin is checked alone. All 15 cells in
+  cells/ pass with unchanged layouts except lsiso_1 (tests/pin_exit.rs); the old lsiso_1 fails
+  on SLEEP (and, in the first routing pass the message reports, A).
+- `blocks/domains/run.sh all` with every M3 cell: PASS (router DRC 0, Magic 0, kit deck 0,
+  `Circuits match uniquely`), 161 s pinned to two cores. TritonRoute took SLEEP out along the
+  track at y 4.25 through the (mirrored, FN) edge. The CI stage (`run.sh`, with the VDDL-VPWR
+  short, which netgen now also sees on lsiso_1's VDDL pin) and `run.sh damaged-lef` include
+  lsiso_1 and pass (`--without` stays in flow.py for trials).
 
 ## Not done
 
-- blocks/domains: lsiso_1 is not in the passing block (its SLEEP pin cannot be reached by the
-  router, "Placement in context"); the block's VDDL cells are put in their row by script, not by
+- blocks/domains: the block's VDDL cells are put in their row by script, not by
   the placer's fence.
 - No lvt devices: the lsup cells flip at every point with nfet_01v8 inputs.
 - An nfet 0.36 um wide extracts as `sky130_fd_pr__special_nfet_01v8`, which the model
