@@ -204,7 +204,7 @@ impl RouteScript {
                     }
                     first_failure.get_or_insert_with(|| {
                         anyhow::anyhow!(
-                            "{}: pins {} have no way out for a block router: no via landing (met1 pad 0.14 um clear of other met1) joins a met1 track (y = 0.17 + k*0.34 um) that reaches a side edge, or a via2 on a met2 track with met2 free to the top or bottom edge: change the column order or router script",
+                            "{}: pins {} have no way out for a block router: no via landing (met1 pad 0.14 um clear of other met1) leads, by met1 on the landing's column or a met1 track (y = 0.17 + k*0.34 um), to a side edge or to a via2 (M1M2_PR) with met2 free to the top or bottom edge (Layout::pin_exit): change the column order or router script",
                             layout.name,
                             unreachable.join(", ")
                         )
