@@ -268,8 +268,9 @@ GDS: Magic drc(full) 1 (li.6, the landing's li1 pad alone), the kit deck 1 (li.6
 `Netlists do not match`.
 
 Time, pinned to two cores (shared machine under load): 163 s without lsiso_1 when first measured
-(`taskset -c 0,1`; 147 s again before the lsiso_1 fix), 183 s with lsiso_1 (`taskset -c 5,6`,
-ORFS 122 s of it, detailed routing 30 s; the grader tests ran on three other cores meanwhile).
+(`taskset -c 0,1`; 147 s again before the lsiso_1 fix), with lsiso_1 119 s (`taskset -c 0,1`,
+routing 20 s) and 183 s (`taskset -c 5,6` while the grader tests ran on three other cores): the
+load on the machine moves it more than lsiso_1 does.
 
 **lsiso_1's first layout did not route in the block**: its SLEEP pin (li1 7.635-7.805 x
 4.085-4.415 um, cell coordinates, N) had no way out: X's met1 on the left (x 6.69-6.83) and above
