@@ -176,7 +176,7 @@ fn shape_layer(l: Layer) -> Option<ShapeLayer> {
 
 impl RouteScript {
     /// Wire `layout` with the routers as this script directs, fill same-net notches, and
-    /// make sure a block router can land a via on every signal pin. Pins left unreachable
+    /// make sure a block router can leave every signal pin on met1 ([`Layout::pin_exit`]). Pins left unreachable
     /// by a pass get a reserved landing (on a terminal, else on a free grid node near one)
     /// and the cell is routed again; after a failed pass, the pins with room on a terminal
     /// are reserved there, then each reserved landing moves to its next spot, for at most
@@ -217,7 +217,7 @@ impl RouteScript {
                     }
                     first_failure.get_or_insert_with(|| {
                         anyhow::anyhow!(
-                            "{}: pins {} have no spot where a block router can land a via (met1 pad 0.14 um clear of other met1): change the column order or router script",
+                            "{}: pins {} have no way out for a block router: no via landing (met1 pad 0.14 um clear of other met1) leads, by met1 on the landing's column or a met1 track (y = 0.17 + k*0.34 um), to a side edge or to a via2 (M1M2_PR) with met2 free to the top or bottom edge (Layout::pin_exit): change the column order or router script",
                             layout.name,
                             unreachable.join(", ")
                         )
@@ -366,8 +366,9 @@ fn landing_spots(base: &Layout, pin: &str) -> Vec<Spot> {
     ordered
 }
 
+/// Signal pins a block router cannot leave on met1 ([`Layout::pin_exit`]).
 fn unreachable_pins(layout: &Layout) -> Vec<String> {
-    layout.signal_pins().into_iter().filter(|p| layout.pin_access_point(p).is_none()).map(String::from).collect()
+    layout.signal_pins().into_iter().filter(|p| layout.pin_exit(p).is_none()).map(String::from).collect()
 }
 
 #[cfg(test)]
