@@ -62,7 +62,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95") {
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.049185;
+            value : 0.049186;
             when : "A&!SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0049047;
-            rise_capacitance : 0.0049022;
-            fall_capacitance : 0.0049073;
+            capacitance : 0.0049079;
+            rise_capacitance : 0.0049084;
+            fall_capacitance : 0.0049074;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022915;
-            rise_capacitance : 0.0022902;
-            fall_capacitance : 0.0022928;
+            capacitance : 0.0022587;
+            rise_capacitance : 0.0022536;
+            fall_capacitance : 0.0022638;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -116,7 +116,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.075828;
+            max_capacitance : 0.076266;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065709, 0.077934, 0.10920, 0.18968, 0.40060, 0.96112, 2.4568", \
-                        "0.069096, 0.081232, 0.11245, 0.19320, 0.40451, 0.96529, 2.4610", \
-                        "0.075446, 0.087363, 0.11842, 0.19932, 0.41114, 0.97236, 2.4683", \
-                        "0.084109, 0.095917, 0.12660, 0.20724, 0.41941, 0.98121, 2.4774", \
-                        "0.093635, 0.10522, 0.13540, 0.21547, 0.42740, 0.98968, 2.4865", \
-                        "0.099066, 0.11065, 0.14015, 0.21891, 0.42982, 0.99189, 2.4892", \
-                        "0.082882, 0.095515, 0.12474, 0.20165, 0.41017, 0.97075, 2.4678");
+                    values ("0.057140, 0.069502, 0.10084, 0.18120, 0.39202, 0.95247, 2.4481", \
+                        "0.060576, 0.072841, 0.10413, 0.18477, 0.39591, 0.95662, 2.4523", \
+                        "0.066899, 0.078954, 0.11002, 0.19082, 0.40246, 0.96352, 2.4594", \
+                        "0.075325, 0.087236, 0.11805, 0.19855, 0.41046, 0.97204, 2.4682", \
+                        "0.084344, 0.096084, 0.12639, 0.20639, 0.41811, 0.98010, 2.4767", \
+                        "0.088686, 0.10074, 0.13052, 0.20919, 0.41993, 0.98179, 2.4788", \
+                        "0.070482, 0.084220, 0.11421, 0.19111, 0.39962, 0.95992, 2.4567");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17282, 0.17820, 0.19012, 0.21426, 0.26299, 0.37346, 0.65832", \
-                        "0.17386, 0.17921, 0.19110, 0.21522, 0.26396, 0.37445, 0.65926", \
-                        "0.18292, 0.18825, 0.20011, 0.22420, 0.27293, 0.38344, 0.66816", \
-                        "0.20489, 0.21022, 0.22205, 0.24614, 0.29487, 0.40538, 0.69023", \
-                        "0.24071, 0.24605, 0.25794, 0.28207, 0.33085, 0.44137, 0.72619", \
-                        "0.29984, 0.30518, 0.31709, 0.34132, 0.39036, 0.50147, 0.78657", \
-                        "0.42131, 0.42680, 0.43905, 0.46393, 0.51394, 0.62584, 0.91170");
+                    values ("0.16501, 0.17064, 0.18286, 0.20702, 0.25538, 0.36541, 0.65011", \
+                        "0.16610, 0.17172, 0.18388, 0.20803, 0.25639, 0.36644, 0.65118", \
+                        "0.17521, 0.18081, 0.19294, 0.21706, 0.26542, 0.37547, 0.66008", \
+                        "0.19721, 0.20280, 0.21492, 0.23903, 0.28739, 0.39741, 0.68216", \
+                        "0.23291, 0.23855, 0.25074, 0.27493, 0.32335, 0.43342, 0.71808", \
+                        "0.29207, 0.29767, 0.30987, 0.33414, 0.38280, 0.49345, 0.77844", \
+                        "0.41340, 0.41920, 0.43174, 0.45672, 0.50646, 0.61799, 0.90378");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056689, 0.072103, 0.11372, 0.22492, 0.52177, 1.3148, 3.4322", \
-                        "0.056641, 0.072140, 0.11369, 0.22491, 0.52171, 1.3147, 3.4322", \
-                        "0.056771, 0.072300, 0.11379, 0.22494, 0.52173, 1.3147, 3.4322", \
-                        "0.057415, 0.072824, 0.11403, 0.22490, 0.52182, 1.3148, 3.4324", \
-                        "0.059023, 0.073911, 0.11471, 0.22538, 0.52190, 1.3147, 3.4322", \
-                        "0.065737, 0.078564, 0.11626, 0.22566, 0.52203, 1.3148, 3.4321", \
-                        "0.077320, 0.088466, 0.12150, 0.22608, 0.52231, 1.3153, 3.4326");
+                    values ("0.048496, 0.064071, 0.10554, 0.21651, 0.51327, 1.3064, 3.4239", \
+                        "0.048505, 0.064104, 0.10560, 0.21660, 0.51345, 1.3064, 3.4238", \
+                        "0.048537, 0.064113, 0.10551, 0.21648, 0.51331, 1.3064, 3.4240", \
+                        "0.049199, 0.064696, 0.10597, 0.21644, 0.51341, 1.3063, 3.4240", \
+                        "0.051301, 0.065916, 0.10648, 0.21687, 0.51358, 1.3062, 3.4238", \
+                        "0.058761, 0.071274, 0.10849, 0.21722, 0.51373, 1.3066, 3.4237", \
+                        "0.070553, 0.081597, 0.11405, 0.21786, 0.51422, 1.3069, 3.4241");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028110, 0.031742, 0.040345, 0.060165, 0.10866, 0.24192, 0.61564", \
-                        "0.028114, 0.031755, 0.040373, 0.060191, 0.10866, 0.24196, 0.61559", \
-                        "0.028122, 0.031766, 0.040382, 0.060194, 0.10868, 0.24197, 0.61554", \
-                        "0.028131, 0.031778, 0.040407, 0.060216, 0.10868, 0.24194, 0.61564", \
-                        "0.028457, 0.032100, 0.040648, 0.060370, 0.10873, 0.24199, 0.61561", \
-                        "0.028400, 0.032036, 0.040717, 0.060630, 0.10928, 0.24294, 0.61593", \
-                        "0.029629, 0.033363, 0.042181, 0.062395, 0.11113, 0.24411, 0.61730");
+                    values ("0.024659, 0.028452, 0.037208, 0.057085, 0.10546, 0.23911, 0.61323", \
+                        "0.024664, 0.028461, 0.037235, 0.057106, 0.10547, 0.23911, 0.61325", \
+                        "0.024672, 0.028467, 0.037251, 0.057099, 0.10551, 0.23911, 0.61316", \
+                        "0.024683, 0.028479, 0.037261, 0.057115, 0.10551, 0.23906, 0.61323", \
+                        "0.025029, 0.028833, 0.037582, 0.057337, 0.10559, 0.23914, 0.61320", \
+                        "0.024905, 0.028718, 0.037566, 0.057508, 0.10612, 0.24014, 0.61363", \
+                        "0.026077, 0.029969, 0.039026, 0.059277, 0.10810, 0.24133, 0.61498");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032103, 0.033861, 0.038357, 0.049936, 0.080348, 0.16117, 0.37648", \
-                        "0.032053, 0.033786, 0.038279, 0.049902, 0.080380, 0.16125, 0.37656", \
-                        "0.032347, 0.034042, 0.038516, 0.050175, 0.080726, 0.16166, 0.37700", \
-                        "0.034106, 0.035763, 0.040170, 0.051785, 0.082380, 0.16338, 0.37881", \
-                        "0.039180, 0.040794, 0.045098, 0.056600, 0.087171, 0.16824, 0.38378", \
-                        "0.051555, 0.053091, 0.057276, 0.068607, 0.099007, 0.18006, 0.39573", \
-                        "0.079364, 0.080841, 0.084869, 0.095940, 0.12601, 0.20690, 0.42267");
+                    values ("0.030277, 0.032037, 0.036531, 0.048077, 0.078470, 0.15928, 0.37460", \
+                        "0.030247, 0.031977, 0.036471, 0.048049, 0.078515, 0.15934, 0.37468", \
+                        "0.030580, 0.032266, 0.036730, 0.048357, 0.078885, 0.15976, 0.37513", \
+                        "0.032362, 0.034017, 0.038405, 0.049991, 0.080563, 0.16152, 0.37691", \
+                        "0.037469, 0.039068, 0.043357, 0.054824, 0.085368, 0.16640, 0.38191", \
+                        "0.049863, 0.051380, 0.055541, 0.066847, 0.097221, 0.17824, 0.39386", \
+                        "0.077681, 0.079121, 0.083133, 0.094179, 0.12422, 0.20507, 0.42081");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.055883, 0.054395, 0.050360, 0.039354, 0.0093122, -0.071338, -0.28690", \
-                        "0.054460, 0.052964, 0.048938, 0.037898, 0.0078668, -0.072782, -0.28832", \
-                        "0.053655, 0.052138, 0.048087, 0.037040, 0.0070067, -0.073634, -0.28918", \
-                        "0.054123, 0.052607, 0.048549, 0.037492, 0.0074577, -0.073180, -0.28873", \
-                        "0.055951, 0.054424, 0.050359, 0.039293, 0.0092736, -0.071344, -0.28687", \
-                        "0.060537, 0.058992, 0.054924, 0.043864, 0.013840, -0.066779, -0.28227", \
-                        "0.075072, 0.073514, 0.069440, 0.058377, 0.028361, -0.052241, -0.26777");
+                    values ("0.053774, 0.052290, 0.048268, 0.037247, 0.0072247, -0.073462, -0.28892", \
+                        "0.052394, 0.050890, 0.046830, 0.035797, 0.0057694, -0.074894, -0.29044", \
+                        "0.051581, 0.050064, 0.046019, 0.034967, 0.0049190, -0.075733, -0.29127", \
+                        "0.052067, 0.050537, 0.046492, 0.035435, 0.0053853, -0.075274, -0.29081", \
+                        "0.053889, 0.052363, 0.048294, 0.037227, 0.0071914, -0.073431, -0.28900", \
+                        "0.058443, 0.056929, 0.052859, 0.041792, 0.011759, -0.068868, -0.28435", \
+                        "0.073063, 0.071521, 0.067434, 0.056363, 0.026335, -0.054275, -0.26981");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065709, 0.077934, 0.10920, 0.18968, 0.40060, 0.96112, 2.4568", \
-                        "0.069096, 0.081232, 0.11245, 0.19320, 0.40451, 0.96529, 2.4610", \
-                        "0.075446, 0.087363, 0.11842, 0.19932, 0.41114, 0.97236, 2.4683", \
-                        "0.084109, 0.095917, 0.12660, 0.20724, 0.41941, 0.98121, 2.4774", \
-                        "0.093635, 0.10522, 0.13540, 0.21547, 0.42740, 0.98968, 2.4865", \
-                        "0.099066, 0.11065, 0.14015, 0.21891, 0.42982, 0.99189, 2.4892", \
-                        "0.082882, 0.095515, 0.12474, 0.20165, 0.41017, 0.97075, 2.4678");
+                    values ("0.057140, 0.069502, 0.10084, 0.18120, 0.39202, 0.95247, 2.4481", \
+                        "0.060576, 0.072841, 0.10413, 0.18477, 0.39591, 0.95662, 2.4523", \
+                        "0.066899, 0.078954, 0.11002, 0.19082, 0.40246, 0.96352, 2.4594", \
+                        "0.075325, 0.087236, 0.11805, 0.19855, 0.41046, 0.97204, 2.4682", \
+                        "0.084344, 0.096084, 0.12639, 0.20639, 0.41811, 0.98010, 2.4767", \
+                        "0.088686, 0.10074, 0.13052, 0.20919, 0.41993, 0.98179, 2.4788", \
+                        "0.070482, 0.084220, 0.11421, 0.19111, 0.39962, 0.95992, 2.4567");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17282, 0.17820, 0.19012, 0.21426, 0.26299, 0.37346, 0.65832", \
-                        "0.17386, 0.17921, 0.19110, 0.21522, 0.26396, 0.37445, 0.65926", \
-                        "0.18292, 0.18825, 0.20011, 0.22420, 0.27293, 0.38344, 0.66816", \
-                        "0.20489, 0.21022, 0.22205, 0.24614, 0.29487, 0.40538, 0.69023", \
-                        "0.24071, 0.24605, 0.25794, 0.28207, 0.33085, 0.44137, 0.72619", \
-                        "0.29984, 0.30518, 0.31709, 0.34132, 0.39036, 0.50147, 0.78657", \
-                        "0.42131, 0.42680, 0.43905, 0.46393, 0.51394, 0.62584, 0.91170");
+                    values ("0.16501, 0.17064, 0.18286, 0.20702, 0.25538, 0.36541, 0.65011", \
+                        "0.16610, 0.17172, 0.18388, 0.20803, 0.25639, 0.36644, 0.65118", \
+                        "0.17521, 0.18081, 0.19294, 0.21706, 0.26542, 0.37547, 0.66008", \
+                        "0.19721, 0.20280, 0.21492, 0.23903, 0.28739, 0.39741, 0.68216", \
+                        "0.23291, 0.23855, 0.25074, 0.27493, 0.32335, 0.43342, 0.71808", \
+                        "0.29207, 0.29767, 0.30987, 0.33414, 0.38280, 0.49345, 0.77844", \
+                        "0.41340, 0.41920, 0.43174, 0.45672, 0.50646, 0.61799, 0.90378");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056689, 0.072103, 0.11372, 0.22492, 0.52177, 1.3148, 3.4322", \
-                        "0.056641, 0.072140, 0.11369, 0.22491, 0.52171, 1.3147, 3.4322", \
-                        "0.056771, 0.072300, 0.11379, 0.22494, 0.52173, 1.3147, 3.4322", \
-                        "0.057415, 0.072824, 0.11403, 0.22490, 0.52182, 1.3148, 3.4324", \
-                        "0.059023, 0.073911, 0.11471, 0.22538, 0.52190, 1.3147, 3.4322", \
-                        "0.065737, 0.078564, 0.11626, 0.22566, 0.52203, 1.3148, 3.4321", \
-                        "0.077320, 0.088466, 0.12150, 0.22608, 0.52231, 1.3153, 3.4326");
+                    values ("0.048496, 0.064071, 0.10554, 0.21651, 0.51327, 1.3064, 3.4239", \
+                        "0.048505, 0.064104, 0.10560, 0.21660, 0.51345, 1.3064, 3.4238", \
+                        "0.048537, 0.064113, 0.10551, 0.21648, 0.51331, 1.3064, 3.4240", \
+                        "0.049199, 0.064696, 0.10597, 0.21644, 0.51341, 1.3063, 3.4240", \
+                        "0.051301, 0.065916, 0.10648, 0.21687, 0.51358, 1.3062, 3.4238", \
+                        "0.058761, 0.071274, 0.10849, 0.21722, 0.51373, 1.3066, 3.4237", \
+                        "0.070553, 0.081597, 0.11405, 0.21786, 0.51422, 1.3069, 3.4241");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028110, 0.031742, 0.040345, 0.060165, 0.10866, 0.24192, 0.61564", \
-                        "0.028114, 0.031755, 0.040373, 0.060191, 0.10866, 0.24196, 0.61559", \
-                        "0.028122, 0.031766, 0.040382, 0.060194, 0.10868, 0.24197, 0.61554", \
-                        "0.028131, 0.031778, 0.040407, 0.060216, 0.10868, 0.24194, 0.61564", \
-                        "0.028457, 0.032100, 0.040648, 0.060370, 0.10873, 0.24199, 0.61561", \
-                        "0.028400, 0.032036, 0.040717, 0.060630, 0.10928, 0.24294, 0.61593", \
-                        "0.029629, 0.033363, 0.042181, 0.062395, 0.11113, 0.24411, 0.61730");
+                    values ("0.024659, 0.028452, 0.037208, 0.057085, 0.10546, 0.23911, 0.61323", \
+                        "0.024664, 0.028461, 0.037235, 0.057106, 0.10547, 0.23911, 0.61325", \
+                        "0.024672, 0.028467, 0.037251, 0.057099, 0.10551, 0.23911, 0.61316", \
+                        "0.024683, 0.028479, 0.037261, 0.057115, 0.10551, 0.23906, 0.61323", \
+                        "0.025029, 0.028833, 0.037582, 0.057337, 0.10559, 0.23914, 0.61320", \
+                        "0.024905, 0.028718, 0.037566, 0.057508, 0.10612, 0.24014, 0.61363", \
+                        "0.026077, 0.029969, 0.039026, 0.059277, 0.10810, 0.24133, 0.61498");
                 }
             }
             timing () {
@@ -253,46 +253,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060871, 0.072531, 0.10295, 0.18258, 0.39307, 0.95342, 2.4490", \
-                        "0.064409, 0.075962, 0.10642, 0.18637, 0.39741, 0.95809, 2.4539", \
-                        "0.073508, 0.084914, 0.11505, 0.19490, 0.40631, 0.96760, 2.4637", \
-                        "0.092331, 0.10478, 0.13499, 0.21455, 0.42581, 0.98759, 2.4842", \
-                        "0.12336, 0.13929, 0.17675, 0.26129, 0.47209, 1.0337, 2.5308", \
-                        "0.18528, 0.20548, 0.25321, 0.35815, 0.58339, 1.1432, 2.6393", \
-                        "0.31371, 0.33959, 0.40035, 0.53431, 0.81446, 1.4043, 2.8954");
+                    values ("0.054462, 0.066204, 0.096805, 0.17652, 0.38700, 0.94736, 2.4429", \
+                        "0.058083, 0.069730, 0.10024, 0.18031, 0.39131, 0.95207, 2.4478", \
+                        "0.067328, 0.078757, 0.10897, 0.18887, 0.40029, 0.96154, 2.4576", \
+                        "0.085180, 0.098203, 0.12895, 0.20849, 0.41982, 0.98154, 2.4782", \
+                        "0.11411, 0.13093, 0.16963, 0.25529, 0.46608, 1.0277, 2.5248", \
+                        "0.17374, 0.19494, 0.24421, 0.35095, 0.57742, 1.1372, 2.6333", \
+                        "0.29889, 0.32614, 0.38894, 0.52516, 0.80741, 1.3984, 2.8894");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014953, 0.017361, 0.023462, 0.038944, 0.079223, 0.18597, 0.47048", \
-                        "0.019318, 0.021570, 0.027540, 0.042986, 0.083262, 0.19000, 0.47448", \
-                        "0.025864, 0.029214, 0.036793, 0.052635, 0.092813, 0.19950, 0.48399", \
-                        "0.031502, 0.036569, 0.048080, 0.071442, 0.11529, 0.22165, 0.50595", \
-                        "0.030976, 0.038510, 0.055776, 0.091245, 0.15702, 0.27359, 0.55708", \
-                        "0.010283, 0.021493, 0.047333, 0.10054, 0.19997, 0.37342, 0.67668", \
-                        "-0.064961, -0.048576, -0.010408, 0.069006, 0.21809, 0.47974, 0.92155");
+                    values ("0.013611, 0.016075, 0.022250, 0.037782, 0.078079, 0.18482, 0.46930", \
+                        "0.017973, 0.020352, 0.026342, 0.041824, 0.082120, 0.18884, 0.47337", \
+                        "0.023865, 0.027450, 0.035383, 0.051483, 0.091665, 0.19834, 0.48284", \
+                        "0.028565, 0.033966, 0.045943, 0.069897, 0.11415, 0.22050, 0.50482", \
+                        "0.026602, 0.034606, 0.052602, 0.088918, 0.15545, 0.27246, 0.55595", \
+                        "0.0038222, 0.015707, 0.042554, 0.097051, 0.19761, 0.37190, 0.67556", \
+                        "-0.074384, -0.057093, -0.017427, 0.063830, 0.21461, 0.47754, 0.92021");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056010, 0.071683, 0.11347, 0.22468, 0.52174, 1.3148, 3.4323", \
-                        "0.056004, 0.071692, 0.11346, 0.22459, 0.52170, 1.3148, 3.4322", \
-                        "0.056215, 0.071785, 0.11344, 0.22466, 0.52178, 1.3146, 3.4322", \
-                        "0.063801, 0.077340, 0.11573, 0.22490, 0.52179, 1.3146, 3.4324", \
-                        "0.086977, 0.10095, 0.13604, 0.23407, 0.52175, 1.3148, 3.4322", \
-                        "0.12369, 0.14046, 0.18196, 0.28171, 0.54271, 1.3148, 3.4324", \
-                        "0.19155, 0.20922, 0.25731, 0.37577, 0.64828, 1.3545, 3.4322");
+                    values ("0.047617, 0.063211, 0.10508, 0.21642, 0.51330, 1.3064, 3.4240", \
+                        "0.047638, 0.063303, 0.10492, 0.21625, 0.51343, 1.3063, 3.4239", \
+                        "0.048036, 0.063379, 0.10511, 0.21644, 0.51329, 1.3064, 3.4238", \
+                        "0.056806, 0.069889, 0.10802, 0.21641, 0.51340, 1.3063, 3.4238", \
+                        "0.079468, 0.093475, 0.12929, 0.22622, 0.51351, 1.3064, 3.4239", \
+                        "0.11525, 0.13161, 0.17402, 0.27463, 0.53492, 1.3065, 3.4241", \
+                        "0.18195, 0.19985, 0.24787, 0.36722, 0.64112, 1.3465, 3.4240");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012199, 0.015101, 0.022596, 0.042364, 0.095245, 0.23672, 0.61445", \
-                        "0.013461, 0.015883, 0.022724, 0.042328, 0.095247, 0.23671, 0.61450", \
-                        "0.020215, 0.022615, 0.028132, 0.044432, 0.095244, 0.23671, 0.61450", \
-                        "0.032306, 0.035821, 0.043819, 0.060348, 0.10165, 0.23669, 0.61449", \
-                        "0.053545, 0.058866, 0.070666, 0.094896, 0.14009, 0.25064, 0.61460", \
-                        "0.092931, 0.10099, 0.11858, 0.15396, 0.22030, 0.33855, 0.63908", \
-                        "0.16892, 0.18119, 0.20837, 0.26093, 0.35764, 0.52975, 0.82927");
+                    values ("0.010618, 0.013560, 0.021117, 0.040893, 0.093776, 0.23518, 0.61299", \
+                        "0.012248, 0.014587, 0.021327, 0.040838, 0.093769, 0.23515, 0.61301", \
+                        "0.018826, 0.021370, 0.027070, 0.043101, 0.093773, 0.23518, 0.61314", \
+                        "0.030193, 0.033949, 0.042341, 0.059222, 0.10034, 0.23524, 0.61297", \
+                        "0.050335, 0.056133, 0.068460, 0.093250, 0.13924, 0.24918, 0.61312", \
+                        "0.088221, 0.096874, 0.11536, 0.15172, 0.21883, 0.33735, 0.63777", \
+                        "0.16168, 0.17488, 0.20349, 0.25764, 0.35544, 0.52857, 0.82783");
                 }
             }
             internal_power () {
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013210, 0.014878, 0.019261, 0.030740, 0.061087, 0.14186, 0.35717", \
-                        "0.012981, 0.014638, 0.019041, 0.030572, 0.060988, 0.14187, 0.35716", \
-                        "0.012821, 0.014455, 0.018801, 0.030303, 0.060828, 0.14173, 0.35712", \
-                        "0.012712, 0.014337, 0.018650, 0.030088, 0.060566, 0.14157, 0.35705", \
-                        "0.013039, 0.014596, 0.018796, 0.030104, 0.060425, 0.14137, 0.35693", \
-                        "0.015316, 0.016705, 0.020580, 0.031405, 0.061142, 0.14159, 0.35693", \
-                        "0.022209, 0.023291, 0.026577, 0.036503, 0.065004, 0.14397, 0.35807");
+                    values ("0.012180, 0.013862, 0.018263, 0.029746, 0.060098, 0.14088, 0.35619", \
+                        "0.011957, 0.013631, 0.018016, 0.029583, 0.060000, 0.14083, 0.35618", \
+                        "0.011822, 0.013460, 0.017810, 0.029327, 0.059823, 0.14075, 0.35614", \
+                        "0.011723, 0.013350, 0.017658, 0.029098, 0.059587, 0.14058, 0.35607", \
+                        "0.012084, 0.013633, 0.017825, 0.029123, 0.059446, 0.14039, 0.35595", \
+                        "0.014475, 0.015826, 0.019665, 0.030454, 0.060172, 0.14060, 0.35595", \
+                        "0.021554, 0.022567, 0.025757, 0.035601, 0.064060, 0.14300, 0.35710");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0013072, -0.00026567, -0.0044946, -0.015810, -0.046032, -0.12674, -0.34233", \
-                        "0.0011562, -0.00040972, -0.0046117, -0.015903, -0.046122, -0.12683, -0.34248", \
-                        "0.0010081, -0.00055041, -0.0047396, -0.016007, -0.046182, -0.12686, -0.34249", \
-                        "0.0010068, -0.00056437, -0.0047725, -0.016036, -0.046213, -0.12690, -0.34246", \
-                        "0.0017202, 0.000061677, -0.0042892, -0.015739, -0.046048, -0.12682, -0.34242", \
-                        "0.0044295, 0.0026348, -0.0020360, -0.014035, -0.044990, -0.12624, -0.34214", \
-                        "0.011942, 0.0099707, 0.0048727, -0.0080601, -0.040585, -0.12358, -0.34072");
+                    values ("0.00058985, -0.00098265, -0.0052107, -0.016525, -0.046747, -0.12746, -0.34303", \
+                        "0.00043346, -0.0011266, -0.0053430, -0.016626, -0.046835, -0.12754, -0.34304", \
+                        "0.00028388, -0.0012744, -0.0054593, -0.016722, -0.046907, -0.12757, -0.34320", \
+                        "0.00030451, -0.0012806, -0.0054824, -0.016753, -0.046922, -0.12761, -0.34317", \
+                        "0.0010629, -0.00060994, -0.0049804, -0.016438, -0.046760, -0.12754, -0.34313", \
+                        "0.0038461, 0.0020389, -0.0026672, -0.014704, -0.045688, -0.12695, -0.34285", \
+                        "0.011460, 0.0094639, 0.0043234, -0.0086676, -0.041245, -0.12427, -0.34142");
                 }
             }
             timing () {
@@ -329,46 +329,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060871, 0.072531, 0.10295, 0.18258, 0.39307, 0.95342, 2.4490", \
-                        "0.064409, 0.075962, 0.10642, 0.18637, 0.39741, 0.95809, 2.4539", \
-                        "0.073508, 0.084914, 0.11505, 0.19490, 0.40631, 0.96760, 2.4637", \
-                        "0.092331, 0.10478, 0.13499, 0.21455, 0.42581, 0.98759, 2.4842", \
-                        "0.12336, 0.13929, 0.17675, 0.26129, 0.47209, 1.0337, 2.5308", \
-                        "0.18528, 0.20548, 0.25321, 0.35815, 0.58339, 1.1432, 2.6393", \
-                        "0.31371, 0.33959, 0.40035, 0.53431, 0.81446, 1.4043, 2.8954");
+                    values ("0.054462, 0.066204, 0.096805, 0.17652, 0.38700, 0.94736, 2.4429", \
+                        "0.058083, 0.069730, 0.10024, 0.18031, 0.39131, 0.95207, 2.4478", \
+                        "0.067328, 0.078757, 0.10897, 0.18887, 0.40029, 0.96154, 2.4576", \
+                        "0.085180, 0.098203, 0.12895, 0.20849, 0.41982, 0.98154, 2.4782", \
+                        "0.11411, 0.13093, 0.16963, 0.25529, 0.46608, 1.0277, 2.5248", \
+                        "0.17374, 0.19494, 0.24421, 0.35095, 0.57742, 1.1372, 2.6333", \
+                        "0.29889, 0.32614, 0.38894, 0.52516, 0.80741, 1.3984, 2.8894");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014953, 0.017361, 0.023462, 0.038944, 0.079223, 0.18597, 0.47048", \
-                        "0.019318, 0.021570, 0.027540, 0.042986, 0.083262, 0.19000, 0.47448", \
-                        "0.025864, 0.029214, 0.036793, 0.052635, 0.092813, 0.19950, 0.48399", \
-                        "0.031502, 0.036569, 0.048080, 0.071442, 0.11529, 0.22165, 0.50595", \
-                        "0.030976, 0.038510, 0.055776, 0.091245, 0.15702, 0.27359, 0.55708", \
-                        "0.010283, 0.021493, 0.047333, 0.10054, 0.19997, 0.37342, 0.67668", \
-                        "-0.064961, -0.048576, -0.010408, 0.069006, 0.21809, 0.47974, 0.92155");
+                    values ("0.013611, 0.016075, 0.022250, 0.037782, 0.078079, 0.18482, 0.46930", \
+                        "0.017973, 0.020352, 0.026342, 0.041824, 0.082120, 0.18884, 0.47337", \
+                        "0.023865, 0.027450, 0.035383, 0.051483, 0.091665, 0.19834, 0.48284", \
+                        "0.028565, 0.033966, 0.045943, 0.069897, 0.11415, 0.22050, 0.50482", \
+                        "0.026602, 0.034606, 0.052602, 0.088918, 0.15545, 0.27246, 0.55595", \
+                        "0.0038222, 0.015707, 0.042554, 0.097051, 0.19761, 0.37190, 0.67556", \
+                        "-0.074384, -0.057093, -0.017427, 0.063830, 0.21461, 0.47754, 0.92021");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056010, 0.071683, 0.11347, 0.22468, 0.52174, 1.3148, 3.4323", \
-                        "0.056004, 0.071692, 0.11346, 0.22459, 0.52170, 1.3148, 3.4322", \
-                        "0.056215, 0.071785, 0.11344, 0.22466, 0.52178, 1.3146, 3.4322", \
-                        "0.063801, 0.077340, 0.11573, 0.22490, 0.52179, 1.3146, 3.4324", \
-                        "0.086977, 0.10095, 0.13604, 0.23407, 0.52175, 1.3148, 3.4322", \
-                        "0.12369, 0.14046, 0.18196, 0.28171, 0.54271, 1.3148, 3.4324", \
-                        "0.19155, 0.20922, 0.25731, 0.37577, 0.64828, 1.3545, 3.4322");
+                    values ("0.047617, 0.063211, 0.10508, 0.21642, 0.51330, 1.3064, 3.4240", \
+                        "0.047638, 0.063303, 0.10492, 0.21625, 0.51343, 1.3063, 3.4239", \
+                        "0.048036, 0.063379, 0.10511, 0.21644, 0.51329, 1.3064, 3.4238", \
+                        "0.056806, 0.069889, 0.10802, 0.21641, 0.51340, 1.3063, 3.4238", \
+                        "0.079468, 0.093475, 0.12929, 0.22622, 0.51351, 1.3064, 3.4239", \
+                        "0.11525, 0.13161, 0.17402, 0.27463, 0.53492, 1.3065, 3.4241", \
+                        "0.18195, 0.19985, 0.24787, 0.36722, 0.64112, 1.3465, 3.4240");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012199, 0.015101, 0.022596, 0.042364, 0.095245, 0.23672, 0.61445", \
-                        "0.013461, 0.015883, 0.022724, 0.042328, 0.095247, 0.23671, 0.61450", \
-                        "0.020215, 0.022615, 0.028132, 0.044432, 0.095244, 0.23671, 0.61450", \
-                        "0.032306, 0.035821, 0.043819, 0.060348, 0.10165, 0.23669, 0.61449", \
-                        "0.053545, 0.058866, 0.070666, 0.094896, 0.14009, 0.25064, 0.61460", \
-                        "0.092931, 0.10099, 0.11858, 0.15396, 0.22030, 0.33855, 0.63908", \
-                        "0.16892, 0.18119, 0.20837, 0.26093, 0.35764, 0.52975, 0.82927");
+                    values ("0.010618, 0.013560, 0.021117, 0.040893, 0.093776, 0.23518, 0.61299", \
+                        "0.012248, 0.014587, 0.021327, 0.040838, 0.093769, 0.23515, 0.61301", \
+                        "0.018826, 0.021370, 0.027070, 0.043101, 0.093773, 0.23518, 0.61314", \
+                        "0.030193, 0.033949, 0.042341, 0.059222, 0.10034, 0.23524, 0.61297", \
+                        "0.050335, 0.056133, 0.068460, 0.093250, 0.13924, 0.24918, 0.61312", \
+                        "0.088221, 0.096874, 0.11536, 0.15172, 0.21883, 0.33735, 0.63777", \
+                        "0.16168, 0.17488, 0.20349, 0.25764, 0.35544, 0.52857, 0.82783");
                 }
             }
         }

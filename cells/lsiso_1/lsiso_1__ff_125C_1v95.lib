@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0050067;
-            rise_capacitance : 0.0050110;
-            fall_capacitance : 0.0050024;
+            capacitance : 0.0050049;
+            rise_capacitance : 0.0050051;
+            fall_capacitance : 0.0050047;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0023648;
-            rise_capacitance : 0.0023651;
-            fall_capacitance : 0.0023645;
+            capacitance : 0.0023317;
+            rise_capacitance : 0.0023288;
+            fall_capacitance : 0.0023346;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -116,7 +116,7 @@ library ("gatelabs__lsiso_1__ff_125C_1v95") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.077756;
+            max_capacitance : 0.078172;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065973, 0.077832, 0.10785, 0.18487, 0.38640, 0.92203, 2.3511", \
-                        "0.069307, 0.081046, 0.11106, 0.18825, 0.39013, 0.92594, 2.3551", \
-                        "0.075452, 0.086983, 0.11676, 0.19407, 0.39642, 0.93261, 2.3620", \
-                        "0.083629, 0.094933, 0.12434, 0.20124, 0.40380, 0.94044, 2.3701", \
-                        "0.091383, 0.10252, 0.13131, 0.20731, 0.40932, 0.94619, 2.3762", \
-                        "0.091999, 0.10352, 0.13186, 0.20603, 0.40609, 0.94217, 2.3722", \
-                        "0.066813, 0.080199, 0.10949, 0.18131, 0.37751, 0.90989, 2.3383");
+                    values ("0.057606, 0.069598, 0.099801, 0.17670, 0.37816, 0.91369, 2.3427", \
+                        "0.060974, 0.072852, 0.10298, 0.18009, 0.38187, 0.91758, 2.3466", \
+                        "0.067138, 0.078750, 0.10865, 0.18586, 0.38802, 0.92404, 2.3533", \
+                        "0.075061, 0.086458, 0.11599, 0.19279, 0.39516, 0.93159, 2.3611", \
+                        "0.082257, 0.093578, 0.12257, 0.19847, 0.40034, 0.93694, 2.3668", \
+                        "0.081571, 0.093698, 0.12255, 0.19670, 0.39666, 0.93242, 2.3622", \
+                        "0.054570, 0.068785, 0.099469, 0.17147, 0.36751, 0.89970, 2.3279");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17653, 0.18209, 0.19462, 0.22072, 0.27486, 0.40005, 0.72546", \
-                        "0.17652, 0.18206, 0.19456, 0.22066, 0.27480, 0.39997, 0.72547", \
-                        "0.18370, 0.18921, 0.20168, 0.22774, 0.28187, 0.40705, 0.73257", \
-                        "0.20114, 0.20665, 0.21910, 0.24514, 0.29929, 0.42450, 0.75002", \
-                        "0.22823, 0.23379, 0.24635, 0.27252, 0.32675, 0.45198, 0.77749", \
-                        "0.27719, 0.28276, 0.29533, 0.32165, 0.37626, 0.50224, 0.82812", \
-                        "0.38493, 0.39097, 0.40463, 0.43318, 0.49177, 0.62206, 0.94973");
+                    values ("0.16865, 0.17446, 0.18728, 0.21341, 0.26719, 0.39195, 0.71722", \
+                        "0.16870, 0.17447, 0.18725, 0.21339, 0.26716, 0.39190, 0.71722", \
+                        "0.17593, 0.18169, 0.19443, 0.22053, 0.27430, 0.39907, 0.72432", \
+                        "0.19341, 0.19917, 0.21188, 0.23796, 0.29174, 0.41649, 0.74178", \
+                        "0.22036, 0.22617, 0.23903, 0.26527, 0.31916, 0.44397, 0.76924", \
+                        "0.26937, 0.27521, 0.28808, 0.31445, 0.36873, 0.49429, 0.82008", \
+                        "0.37650, 0.38287, 0.39690, 0.42569, 0.48417, 0.61436, 0.94195");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056539, 0.071489, 0.11154, 0.21813, 0.50455, 1.2690, 3.3105", \
-                        "0.056574, 0.071615, 0.11145, 0.21819, 0.50455, 1.2690, 3.3104", \
-                        "0.056642, 0.071662, 0.11158, 0.21842, 0.50444, 1.2689, 3.3105", \
-                        "0.057799, 0.072485, 0.11201, 0.21826, 0.50446, 1.2690, 3.3103", \
-                        "0.060537, 0.074388, 0.11292, 0.21905, 0.50469, 1.2689, 3.3105", \
-                        "0.069290, 0.081587, 0.11663, 0.21948, 0.50499, 1.2692, 3.3106", \
-                        "0.084067, 0.095280, 0.12643, 0.22149, 0.50526, 1.2696, 3.3108");
+                    values ("0.048656, 0.063712, 0.10348, 0.21027, 0.49632, 1.2609, 3.3025", \
+                        "0.048659, 0.063710, 0.10364, 0.21043, 0.49638, 1.2609, 3.3024", \
+                        "0.048750, 0.063681, 0.10371, 0.21046, 0.49644, 1.2609, 3.3023", \
+                        "0.049844, 0.064716, 0.10407, 0.21042, 0.49642, 1.2610, 3.3022", \
+                        "0.053161, 0.066968, 0.10537, 0.21094, 0.49669, 1.2610, 3.3025", \
+                        "0.062089, 0.074511, 0.10928, 0.21142, 0.49705, 1.2610, 3.3025", \
+                        "0.076327, 0.088443, 0.11956, 0.21402, 0.49732, 1.2613, 3.3027");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029935, 0.033868, 0.043449, 0.066306, 0.12303, 0.27966, 0.71628", \
-                        "0.029948, 0.033888, 0.043472, 0.066327, 0.12307, 0.27969, 0.71637", \
-                        "0.029960, 0.033896, 0.043512, 0.066342, 0.12309, 0.27971, 0.71654", \
-                        "0.029964, 0.033898, 0.043525, 0.066344, 0.12309, 0.27969, 0.71654", \
-                        "0.030418, 0.034404, 0.043977, 0.066665, 0.12323, 0.27979, 0.71642", \
-                        "0.030583, 0.034564, 0.044235, 0.067134, 0.12406, 0.28093, 0.71701", \
-                        "0.034898, 0.039126, 0.049413, 0.073559, 0.13190, 0.28712, 0.71977");
+                    values ("0.026305, 0.030388, 0.040165, 0.063028, 0.11971, 0.27673, 0.71388", \
+                        "0.026312, 0.030401, 0.040178, 0.063053, 0.11974, 0.27675, 0.71386", \
+                        "0.026323, 0.030422, 0.040197, 0.063066, 0.11976, 0.27675, 0.71398", \
+                        "0.026331, 0.030434, 0.040227, 0.063093, 0.11976, 0.27675, 0.71397", \
+                        "0.026801, 0.030903, 0.040728, 0.063451, 0.11995, 0.27679, 0.71402", \
+                        "0.026947, 0.031065, 0.040929, 0.063885, 0.12074, 0.27796, 0.71423", \
+                        "0.030984, 0.035416, 0.045920, 0.070248, 0.12881, 0.28441, 0.71709");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033441, 0.035210, 0.039730, 0.051304, 0.081707, 0.16254, 0.37794", \
-                        "0.033421, 0.035155, 0.039648, 0.051270, 0.081743, 0.16259, 0.37800", \
-                        "0.034013, 0.035715, 0.040178, 0.051813, 0.082360, 0.16329, 0.37871", \
-                        "0.036734, 0.038377, 0.042742, 0.054323, 0.084904, 0.16590, 0.38139", \
-                        "0.044600, 0.046163, 0.050395, 0.061807, 0.092300, 0.17333, 0.38890", \
-                        "0.063843, 0.065320, 0.069396, 0.080563, 0.11074, 0.19166, 0.40731", \
-                        "0.10827, 0.10963, 0.11346, 0.12420, 0.15379, 0.23416, 0.44973");
+                    values ("0.031638, 0.033376, 0.037892, 0.049449, 0.079831, 0.16069, 0.37606", \
+                        "0.031638, 0.033361, 0.037847, 0.049443, 0.079882, 0.16072, 0.37614", \
+                        "0.032286, 0.033974, 0.038413, 0.050024, 0.080535, 0.16143, 0.37686", \
+                        "0.035059, 0.036682, 0.041031, 0.052586, 0.083122, 0.16408, 0.37959", \
+                        "0.043002, 0.044550, 0.048756, 0.060137, 0.090591, 0.17158, 0.38713", \
+                        "0.062357, 0.063806, 0.067856, 0.078990, 0.10913, 0.19002, 0.40563", \
+                        "0.10692, 0.10824, 0.11203, 0.12274, 0.15231, 0.23264, 0.44817");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058968, 0.057363, 0.053173, 0.041991, 0.011840, -0.068850, -0.28442", \
-                        "0.057519, 0.055905, 0.051699, 0.040501, 0.010388, -0.070328, -0.28590", \
-                        "0.056828, 0.055219, 0.050990, 0.039777, 0.0096341, -0.071053, -0.28662", \
-                        "0.057952, 0.056327, 0.052081, 0.040845, 0.010703, -0.069975, -0.28551", \
-                        "0.061108, 0.059474, 0.055214, 0.043981, 0.013856, -0.066777, -0.28234", \
-                        "0.070654, 0.069017, 0.064769, 0.053496, 0.023379, -0.057292, -0.27275", \
-                        "0.10208, 0.10038, 0.096010, 0.084658, 0.054485, -0.026183, -0.24171");
+                    values ("0.056797, 0.055199, 0.050997, 0.039822, 0.0096614, -0.071030, -0.28661", \
+                        "0.055360, 0.053737, 0.049528, 0.038340, 0.0082028, -0.072502, -0.28807", \
+                        "0.054697, 0.053070, 0.048844, 0.037632, 0.0074833, -0.073203, -0.28877", \
+                        "0.055820, 0.054182, 0.049945, 0.038717, 0.0085753, -0.072112, -0.28768", \
+                        "0.058967, 0.057327, 0.053072, 0.041832, 0.011709, -0.068927, -0.28448", \
+                        "0.068554, 0.066902, 0.062639, 0.051387, 0.021263, -0.059416, -0.27487", \
+                        "0.10009, 0.098375, 0.094003, 0.082653, 0.052480, -0.028197, -0.24373");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065973, 0.077832, 0.10785, 0.18487, 0.38640, 0.92203, 2.3511", \
-                        "0.069307, 0.081046, 0.11106, 0.18825, 0.39013, 0.92594, 2.3551", \
-                        "0.075452, 0.086983, 0.11676, 0.19407, 0.39642, 0.93261, 2.3620", \
-                        "0.083629, 0.094933, 0.12434, 0.20124, 0.40380, 0.94044, 2.3701", \
-                        "0.091383, 0.10252, 0.13131, 0.20731, 0.40932, 0.94619, 2.3762", \
-                        "0.091999, 0.10352, 0.13186, 0.20603, 0.40609, 0.94217, 2.3722", \
-                        "0.066813, 0.080199, 0.10949, 0.18131, 0.37751, 0.90989, 2.3383");
+                    values ("0.057606, 0.069598, 0.099801, 0.17670, 0.37816, 0.91369, 2.3427", \
+                        "0.060974, 0.072852, 0.10298, 0.18009, 0.38187, 0.91758, 2.3466", \
+                        "0.067138, 0.078750, 0.10865, 0.18586, 0.38802, 0.92404, 2.3533", \
+                        "0.075061, 0.086458, 0.11599, 0.19279, 0.39516, 0.93159, 2.3611", \
+                        "0.082257, 0.093578, 0.12257, 0.19847, 0.40034, 0.93694, 2.3668", \
+                        "0.081571, 0.093698, 0.12255, 0.19670, 0.39666, 0.93242, 2.3622", \
+                        "0.054570, 0.068785, 0.099469, 0.17147, 0.36751, 0.89970, 2.3279");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17653, 0.18209, 0.19462, 0.22072, 0.27486, 0.40005, 0.72546", \
-                        "0.17652, 0.18206, 0.19456, 0.22066, 0.27480, 0.39997, 0.72547", \
-                        "0.18370, 0.18921, 0.20168, 0.22774, 0.28187, 0.40705, 0.73257", \
-                        "0.20114, 0.20665, 0.21910, 0.24514, 0.29929, 0.42450, 0.75002", \
-                        "0.22823, 0.23379, 0.24635, 0.27252, 0.32675, 0.45198, 0.77749", \
-                        "0.27719, 0.28276, 0.29533, 0.32165, 0.37626, 0.50224, 0.82812", \
-                        "0.38493, 0.39097, 0.40463, 0.43318, 0.49177, 0.62206, 0.94973");
+                    values ("0.16865, 0.17446, 0.18728, 0.21341, 0.26719, 0.39195, 0.71722", \
+                        "0.16870, 0.17447, 0.18725, 0.21339, 0.26716, 0.39190, 0.71722", \
+                        "0.17593, 0.18169, 0.19443, 0.22053, 0.27430, 0.39907, 0.72432", \
+                        "0.19341, 0.19917, 0.21188, 0.23796, 0.29174, 0.41649, 0.74178", \
+                        "0.22036, 0.22617, 0.23903, 0.26527, 0.31916, 0.44397, 0.76924", \
+                        "0.26937, 0.27521, 0.28808, 0.31445, 0.36873, 0.49429, 0.82008", \
+                        "0.37650, 0.38287, 0.39690, 0.42569, 0.48417, 0.61436, 0.94195");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056539, 0.071489, 0.11154, 0.21813, 0.50455, 1.2690, 3.3105", \
-                        "0.056574, 0.071615, 0.11145, 0.21819, 0.50455, 1.2690, 3.3104", \
-                        "0.056642, 0.071662, 0.11158, 0.21842, 0.50444, 1.2689, 3.3105", \
-                        "0.057799, 0.072485, 0.11201, 0.21826, 0.50446, 1.2690, 3.3103", \
-                        "0.060537, 0.074388, 0.11292, 0.21905, 0.50469, 1.2689, 3.3105", \
-                        "0.069290, 0.081587, 0.11663, 0.21948, 0.50499, 1.2692, 3.3106", \
-                        "0.084067, 0.095280, 0.12643, 0.22149, 0.50526, 1.2696, 3.3108");
+                    values ("0.048656, 0.063712, 0.10348, 0.21027, 0.49632, 1.2609, 3.3025", \
+                        "0.048659, 0.063710, 0.10364, 0.21043, 0.49638, 1.2609, 3.3024", \
+                        "0.048750, 0.063681, 0.10371, 0.21046, 0.49644, 1.2609, 3.3023", \
+                        "0.049844, 0.064716, 0.10407, 0.21042, 0.49642, 1.2610, 3.3022", \
+                        "0.053161, 0.066968, 0.10537, 0.21094, 0.49669, 1.2610, 3.3025", \
+                        "0.062089, 0.074511, 0.10928, 0.21142, 0.49705, 1.2610, 3.3025", \
+                        "0.076327, 0.088443, 0.11956, 0.21402, 0.49732, 1.2613, 3.3027");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029935, 0.033868, 0.043449, 0.066306, 0.12303, 0.27966, 0.71628", \
-                        "0.029948, 0.033888, 0.043472, 0.066327, 0.12307, 0.27969, 0.71637", \
-                        "0.029960, 0.033896, 0.043512, 0.066342, 0.12309, 0.27971, 0.71654", \
-                        "0.029964, 0.033898, 0.043525, 0.066344, 0.12309, 0.27969, 0.71654", \
-                        "0.030418, 0.034404, 0.043977, 0.066665, 0.12323, 0.27979, 0.71642", \
-                        "0.030583, 0.034564, 0.044235, 0.067134, 0.12406, 0.28093, 0.71701", \
-                        "0.034898, 0.039126, 0.049413, 0.073559, 0.13190, 0.28712, 0.71977");
+                    values ("0.026305, 0.030388, 0.040165, 0.063028, 0.11971, 0.27673, 0.71388", \
+                        "0.026312, 0.030401, 0.040178, 0.063053, 0.11974, 0.27675, 0.71386", \
+                        "0.026323, 0.030422, 0.040197, 0.063066, 0.11976, 0.27675, 0.71398", \
+                        "0.026331, 0.030434, 0.040227, 0.063093, 0.11976, 0.27675, 0.71397", \
+                        "0.026801, 0.030903, 0.040728, 0.063451, 0.11995, 0.27679, 0.71402", \
+                        "0.026947, 0.031065, 0.040929, 0.063885, 0.12074, 0.27796, 0.71423", \
+                        "0.030984, 0.035416, 0.045920, 0.070248, 0.12881, 0.28441, 0.71709");
                 }
             }
             timing () {
@@ -253,46 +253,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060274, 0.071444, 0.10049, 0.17655, 0.37755, 0.91296, 2.3419", \
-                        "0.062754, 0.073827, 0.10302, 0.17948, 0.38101, 0.91668, 2.3458", \
-                        "0.069032, 0.079989, 0.10895, 0.18543, 0.38748, 0.92366, 2.3530", \
-                        "0.081565, 0.093973, 0.12358, 0.19946, 0.40131, 0.93799, 2.3678", \
-                        "0.10579, 0.12030, 0.15556, 0.23724, 0.43679, 0.97195, 2.4015", \
-                        "0.15976, 0.17723, 0.21901, 0.31491, 0.52985, 1.0583, 2.4829", \
-                        "0.26848, 0.29104, 0.34405, 0.46119, 0.71628, 1.2775, 2.6855");
+                    values ("0.054193, 0.065449, 0.094635, 0.17073, 0.37181, 0.90716, 2.3361", \
+                        "0.056675, 0.067843, 0.097132, 0.17365, 0.37522, 0.91089, 2.3400", \
+                        "0.063058, 0.074074, 0.10310, 0.17962, 0.38171, 0.91788, 2.3473", \
+                        "0.074466, 0.087352, 0.11780, 0.19367, 0.39557, 0.93222, 2.3621", \
+                        "0.097581, 0.11266, 0.14877, 0.23143, 0.43105, 0.96618, 2.3958", \
+                        "0.14983, 0.16811, 0.21105, 0.30817, 0.52414, 1.0527, 2.4771", \
+                        "0.25562, 0.27932, 0.33411, 0.45313, 0.70966, 1.2719, 2.6799");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017122, 0.019870, 0.026824, 0.044478, 0.090487, 0.21251, 0.53797", \
-                        "0.021125, 0.023759, 0.030631, 0.048275, 0.094290, 0.21630, 0.54163", \
-                        "0.028062, 0.031626, 0.039725, 0.057406, 0.10332, 0.22531, 0.55069", \
-                        "0.034241, 0.039529, 0.051599, 0.076463, 0.12472, 0.24638, 0.57159", \
-                        "0.035130, 0.042843, 0.060693, 0.097600, 0.16726, 0.29582, 0.62018", \
-                        "0.018420, 0.029627, 0.055668, 0.11027, 0.21351, 0.39730, 0.73418", \
-                        "-0.044857, -0.029064, 0.0081257, 0.087476, 0.23994, 0.51160, 0.98029");
+                    values ("0.015587, 0.018413, 0.025452, 0.043155, 0.089178, 0.21119, 0.53666", \
+                        "0.019703, 0.022349, 0.029263, 0.046956, 0.092991, 0.21503, 0.54042", \
+                        "0.025964, 0.029769, 0.038209, 0.056093, 0.10204, 0.22399, 0.54942", \
+                        "0.031198, 0.036814, 0.049367, 0.074794, 0.12343, 0.24503, 0.57022", \
+                        "0.030649, 0.038853, 0.057413, 0.095164, 0.16562, 0.29456, 0.61878", \
+                        "0.012064, 0.023800, 0.050853, 0.10669, 0.21111, 0.39555, 0.73295", \
+                        "-0.053706, -0.037224, 0.0012257, 0.082295, 0.23628, 0.50914, 0.97881");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.055466, 0.070558, 0.11080, 0.21804, 0.50451, 1.2690, 3.3103", \
-                        "0.055550, 0.070610, 0.11088, 0.21798, 0.50432, 1.2690, 3.3104", \
-                        "0.056186, 0.070876, 0.11095, 0.21824, 0.50435, 1.2690, 3.3105", \
-                        "0.067174, 0.079646, 0.11556, 0.21843, 0.50445, 1.2689, 3.3105", \
-                        "0.090353, 0.10407, 0.13953, 0.23238, 0.50540, 1.2690, 3.3106", \
-                        "0.12926, 0.14406, 0.18293, 0.28239, 0.53476, 1.2699, 3.3106", \
-                        "0.21039, 0.22590, 0.26747, 0.37545, 0.64529, 1.3274, 3.3106");
+                    values ("0.047443, 0.062546, 0.10272, 0.21018, 0.49645, 1.2609, 3.3023", \
+                        "0.047508, 0.062478, 0.10282, 0.21013, 0.49647, 1.2609, 3.3023", \
+                        "0.048506, 0.062965, 0.10276, 0.21017, 0.49647, 1.2610, 3.3025", \
+                        "0.060951, 0.072791, 0.10817, 0.21051, 0.49628, 1.2608, 3.3023", \
+                        "0.082853, 0.096799, 0.13263, 0.22494, 0.49750, 1.2608, 3.3025", \
+                        "0.12130, 0.13625, 0.17509, 0.27529, 0.52739, 1.2618, 3.3023", \
+                        "0.20234, 0.21805, 0.25942, 0.36751, 0.63783, 1.3202, 3.3026");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014969, 0.018324, 0.027051, 0.050125, 0.11183, 0.27679, 0.71713", \
-                        "0.015853, 0.018793, 0.027027, 0.050092, 0.11184, 0.27675, 0.71723", \
-                        "0.022868, 0.025490, 0.031884, 0.051655, 0.11181, 0.27672, 0.71718", \
-                        "0.036305, 0.039986, 0.048471, 0.066697, 0.11695, 0.27678, 0.71713", \
-                        "0.061245, 0.066512, 0.078559, 0.10365, 0.15360, 0.28771, 0.71709", \
-                        "0.10937, 0.11740, 0.13497, 0.17062, 0.23920, 0.37004, 0.73521", \
-                        "0.20659, 0.21882, 0.24541, 0.29783, 0.39415, 0.57252, 0.91181");
+                    values ("0.013171, 0.016537, 0.025332, 0.048409, 0.11010, 0.27505, 0.71540", \
+                        "0.014361, 0.017243, 0.025358, 0.048391, 0.11014, 0.27500, 0.71534", \
+                        "0.021377, 0.024113, 0.030547, 0.050115, 0.11015, 0.27503, 0.71540", \
+                        "0.034186, 0.038085, 0.046875, 0.065473, 0.11538, 0.27508, 0.71540", \
+                        "0.058187, 0.063820, 0.076350, 0.10203, 0.15248, 0.28624, 0.71564", \
+                        "0.10481, 0.11337, 0.13183, 0.16831, 0.23755, 0.36856, 0.73432", \
+                        "0.19919, 0.21256, 0.24061, 0.29447, 0.39178, 0.57081, 0.91043");
                 }
             }
             internal_power () {
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013855, 0.015523, 0.019902, 0.031360, 0.061703, 0.14248, 0.35786", \
-                        "0.013614, 0.015275, 0.019671, 0.031187, 0.061616, 0.14245, 0.35785", \
-                        "0.013403, 0.015060, 0.019416, 0.030970, 0.061462, 0.14237, 0.35782", \
-                        "0.013487, 0.015082, 0.019347, 0.030774, 0.061239, 0.14223, 0.35776", \
-                        "0.015214, 0.016654, 0.020622, 0.031587, 0.061557, 0.14225, 0.35775", \
-                        "0.021058, 0.022255, 0.025738, 0.035848, 0.064535, 0.14386, 0.35844", \
-                        "0.036267, 0.037100, 0.039755, 0.048426, 0.075042, 0.15143, 0.36277");
+                    values ("0.012823, 0.014506, 0.018902, 0.030358, 0.060713, 0.14149, 0.35688", \
+                        "0.012587, 0.014261, 0.018676, 0.030208, 0.060628, 0.14146, 0.35687", \
+                        "0.012393, 0.014035, 0.018417, 0.029957, 0.060463, 0.14138, 0.35684", \
+                        "0.012512, 0.014105, 0.018366, 0.029799, 0.060254, 0.14124, 0.35675", \
+                        "0.014338, 0.015748, 0.019686, 0.030626, 0.060578, 0.14127, 0.35677", \
+                        "0.020326, 0.021474, 0.024885, 0.034939, 0.063581, 0.14288, 0.35746", \
+                        "0.035744, 0.036508, 0.039052, 0.047598, 0.074133, 0.15048, 0.36180");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0014975, -0.000073146, -0.0043077, -0.015610, -0.045803, -0.12653, -0.34212", \
-                        "0.0013520, -0.00022168, -0.0044300, -0.015717, -0.045919, -0.12659, -0.34209", \
-                        "0.0012732, -0.00029545, -0.0044951, -0.015776, -0.045979, -0.12663, -0.34220", \
-                        "0.0016723, 0.000044400, -0.0042461, -0.015621, -0.045877, -0.12664, -0.34218", \
-                        "0.0036801, 0.0019198, -0.0026620, -0.014468, -0.045186, -0.12625, -0.34203", \
-                        "0.0097794, 0.0078249, 0.0027926, -0.0099481, -0.042035, -0.12442, -0.34108", \
-                        "0.025450, 0.023273, 0.017664, 0.0036028, -0.031010, -0.11698, -0.33689");
+                    values ("0.00078274, -0.00078728, -0.0049844, -0.016307, -0.046556, -0.12724, -0.34281", \
+                        "0.00061038, -0.00093085, -0.0051389, -0.016429, -0.046631, -0.12739, -0.34287", \
+                        "0.00055991, -0.0010103, -0.0052182, -0.016488, -0.046666, -0.12734, -0.34292", \
+                        "0.0010003, -0.00064366, -0.0049441, -0.016323, -0.046596, -0.12734, -0.34289", \
+                        "0.0030843, 0.0013016, -0.0033077, -0.015150, -0.045890, -0.12697, -0.34274", \
+                        "0.0092896, 0.0073107, 0.0022329, -0.010569, -0.042705, -0.12512, -0.34179", \
+                        "0.025081, 0.022875, 0.017212, 0.0030685, -0.031623, -0.11765, -0.33759");
                 }
             }
             timing () {
@@ -329,46 +329,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060274, 0.071444, 0.10049, 0.17655, 0.37755, 0.91296, 2.3419", \
-                        "0.062754, 0.073827, 0.10302, 0.17948, 0.38101, 0.91668, 2.3458", \
-                        "0.069032, 0.079989, 0.10895, 0.18543, 0.38748, 0.92366, 2.3530", \
-                        "0.081565, 0.093973, 0.12358, 0.19946, 0.40131, 0.93799, 2.3678", \
-                        "0.10579, 0.12030, 0.15556, 0.23724, 0.43679, 0.97195, 2.4015", \
-                        "0.15976, 0.17723, 0.21901, 0.31491, 0.52985, 1.0583, 2.4829", \
-                        "0.26848, 0.29104, 0.34405, 0.46119, 0.71628, 1.2775, 2.6855");
+                    values ("0.054193, 0.065449, 0.094635, 0.17073, 0.37181, 0.90716, 2.3361", \
+                        "0.056675, 0.067843, 0.097132, 0.17365, 0.37522, 0.91089, 2.3400", \
+                        "0.063058, 0.074074, 0.10310, 0.17962, 0.38171, 0.91788, 2.3473", \
+                        "0.074466, 0.087352, 0.11780, 0.19367, 0.39557, 0.93222, 2.3621", \
+                        "0.097581, 0.11266, 0.14877, 0.23143, 0.43105, 0.96618, 2.3958", \
+                        "0.14983, 0.16811, 0.21105, 0.30817, 0.52414, 1.0527, 2.4771", \
+                        "0.25562, 0.27932, 0.33411, 0.45313, 0.70966, 1.2719, 2.6799");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017122, 0.019870, 0.026824, 0.044478, 0.090487, 0.21251, 0.53797", \
-                        "0.021125, 0.023759, 0.030631, 0.048275, 0.094290, 0.21630, 0.54163", \
-                        "0.028062, 0.031626, 0.039725, 0.057406, 0.10332, 0.22531, 0.55069", \
-                        "0.034241, 0.039529, 0.051599, 0.076463, 0.12472, 0.24638, 0.57159", \
-                        "0.035130, 0.042843, 0.060693, 0.097600, 0.16726, 0.29582, 0.62018", \
-                        "0.018420, 0.029627, 0.055668, 0.11027, 0.21351, 0.39730, 0.73418", \
-                        "-0.044857, -0.029064, 0.0081257, 0.087476, 0.23994, 0.51160, 0.98029");
+                    values ("0.015587, 0.018413, 0.025452, 0.043155, 0.089178, 0.21119, 0.53666", \
+                        "0.019703, 0.022349, 0.029263, 0.046956, 0.092991, 0.21503, 0.54042", \
+                        "0.025964, 0.029769, 0.038209, 0.056093, 0.10204, 0.22399, 0.54942", \
+                        "0.031198, 0.036814, 0.049367, 0.074794, 0.12343, 0.24503, 0.57022", \
+                        "0.030649, 0.038853, 0.057413, 0.095164, 0.16562, 0.29456, 0.61878", \
+                        "0.012064, 0.023800, 0.050853, 0.10669, 0.21111, 0.39555, 0.73295", \
+                        "-0.053706, -0.037224, 0.0012257, 0.082295, 0.23628, 0.50914, 0.97881");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.055466, 0.070558, 0.11080, 0.21804, 0.50451, 1.2690, 3.3103", \
-                        "0.055550, 0.070610, 0.11088, 0.21798, 0.50432, 1.2690, 3.3104", \
-                        "0.056186, 0.070876, 0.11095, 0.21824, 0.50435, 1.2690, 3.3105", \
-                        "0.067174, 0.079646, 0.11556, 0.21843, 0.50445, 1.2689, 3.3105", \
-                        "0.090353, 0.10407, 0.13953, 0.23238, 0.50540, 1.2690, 3.3106", \
-                        "0.12926, 0.14406, 0.18293, 0.28239, 0.53476, 1.2699, 3.3106", \
-                        "0.21039, 0.22590, 0.26747, 0.37545, 0.64529, 1.3274, 3.3106");
+                    values ("0.047443, 0.062546, 0.10272, 0.21018, 0.49645, 1.2609, 3.3023", \
+                        "0.047508, 0.062478, 0.10282, 0.21013, 0.49647, 1.2609, 3.3023", \
+                        "0.048506, 0.062965, 0.10276, 0.21017, 0.49647, 1.2610, 3.3025", \
+                        "0.060951, 0.072791, 0.10817, 0.21051, 0.49628, 1.2608, 3.3023", \
+                        "0.082853, 0.096799, 0.13263, 0.22494, 0.49750, 1.2608, 3.3025", \
+                        "0.12130, 0.13625, 0.17509, 0.27529, 0.52739, 1.2618, 3.3023", \
+                        "0.20234, 0.21805, 0.25942, 0.36751, 0.63783, 1.3202, 3.3026");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014969, 0.018324, 0.027051, 0.050125, 0.11183, 0.27679, 0.71713", \
-                        "0.015853, 0.018793, 0.027027, 0.050092, 0.11184, 0.27675, 0.71723", \
-                        "0.022868, 0.025490, 0.031884, 0.051655, 0.11181, 0.27672, 0.71718", \
-                        "0.036305, 0.039986, 0.048471, 0.066697, 0.11695, 0.27678, 0.71713", \
-                        "0.061245, 0.066512, 0.078559, 0.10365, 0.15360, 0.28771, 0.71709", \
-                        "0.10937, 0.11740, 0.13497, 0.17062, 0.23920, 0.37004, 0.73521", \
-                        "0.20659, 0.21882, 0.24541, 0.29783, 0.39415, 0.57252, 0.91181");
+                    values ("0.013171, 0.016537, 0.025332, 0.048409, 0.11010, 0.27505, 0.71540", \
+                        "0.014361, 0.017243, 0.025358, 0.048391, 0.11014, 0.27500, 0.71534", \
+                        "0.021377, 0.024113, 0.030547, 0.050115, 0.11015, 0.27503, 0.71540", \
+                        "0.034186, 0.038085, 0.046875, 0.065473, 0.11538, 0.27508, 0.71540", \
+                        "0.058187, 0.063820, 0.076350, 0.10203, 0.15248, 0.28624, 0.71564", \
+                        "0.10481, 0.11337, 0.13183, 0.16831, 0.23755, 0.36856, 0.73432", \
+                        "0.19919, 0.21256, 0.24061, 0.29447, 0.39178, 0.57081, 0.91043");
                 }
             }
         }

@@ -94,8 +94,8 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0048432;
-            rise_capacitance : 0.0048457;
+            capacitance : 0.0048407;
+            rise_capacitance : 0.0048407;
             fall_capacitance : 0.0048407;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022388;
-            rise_capacitance : 0.0022349;
-            fall_capacitance : 0.0022426;
+            capacitance : 0.0022097;
+            rise_capacitance : 0.0022063;
+            fall_capacitance : 0.0022131;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -116,7 +116,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.072122;
+            max_capacitance : 0.072561;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067400, 0.080355, 0.11377, 0.20007, 0.42651, 1.0283, 2.6341", \
-                        "0.070805, 0.083616, 0.11701, 0.20359, 0.43049, 1.0326, 2.6385", \
-                        "0.077189, 0.089814, 0.12302, 0.20975, 0.43716, 1.0397, 2.6458", \
-                        "0.086123, 0.098653, 0.13157, 0.21807, 0.44583, 1.0490, 2.6555", \
-                        "0.097000, 0.10933, 0.14182, 0.22796, 0.45553, 1.0593, 2.6663", \
-                        "0.10747, 0.11962, 0.15143, 0.23657, 0.46358, 1.0673, 2.6750", \
-                        "0.10855, 0.12120, 0.15225, 0.23592, 0.46130, 1.0642, 2.6721");
+                    values ("0.058361, 0.071462, 0.10492, 0.19115, 0.41739, 1.0191, 2.6248", \
+                        "0.061856, 0.074821, 0.10820, 0.19473, 0.42142, 1.0234, 2.6292", \
+                        "0.068189, 0.080939, 0.11417, 0.20077, 0.42798, 1.0304, 2.6364", \
+                        "0.076850, 0.089546, 0.12253, 0.20888, 0.43638, 1.0393, 2.6457", \
+                        "0.087300, 0.099807, 0.13235, 0.21835, 0.44576, 1.0492, 2.6560", \
+                        "0.096843, 0.10931, 0.14124, 0.22629, 0.45314, 1.0566, 2.6640", \
+                        "0.095682, 0.10951, 0.14101, 0.22466, 0.44997, 1.0527, 2.6602");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17332, 0.17850, 0.18979, 0.21229, 0.25731, 0.35825, 0.61662", \
-                        "0.17510, 0.18025, 0.19152, 0.21399, 0.25903, 0.35997, 0.61838", \
-                        "0.18546, 0.19058, 0.20183, 0.22429, 0.26931, 0.37026, 0.62867", \
-                        "0.21124, 0.21639, 0.22761, 0.25006, 0.29509, 0.39602, 0.65424", \
-                        "0.25569, 0.26081, 0.27206, 0.29452, 0.33956, 0.44048, 0.69892", \
-                        "0.32850, 0.33366, 0.34493, 0.36750, 0.41277, 0.51424, 0.77298", \
-                        "0.46639, 0.47155, 0.48285, 0.50547, 0.55073, 0.65204, 0.91113");
+                    values ("0.16546, 0.17095, 0.18254, 0.20506, 0.24972, 0.35017, 0.60834", \
+                        "0.16730, 0.17275, 0.18432, 0.20682, 0.25149, 0.35195, 0.61005", \
+                        "0.17771, 0.18314, 0.19468, 0.21716, 0.26182, 0.36229, 0.62039", \
+                        "0.20354, 0.20897, 0.22050, 0.24296, 0.28762, 0.38809, 0.64636", \
+                        "0.24796, 0.25337, 0.26491, 0.28742, 0.33209, 0.43255, 0.69081", \
+                        "0.32071, 0.32617, 0.33773, 0.36033, 0.40523, 0.50622, 0.76464", \
+                        "0.45858, 0.46404, 0.47565, 0.49829, 0.54320, 0.64404, 0.90295");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058361, 0.074840, 0.11893, 0.23713, 0.55209, 1.3933, 3.6396", \
-                        "0.058388, 0.074900, 0.11899, 0.23699, 0.55198, 1.3933, 3.6396", \
-                        "0.058393, 0.074877, 0.11906, 0.23697, 0.55199, 1.3933, 3.6395", \
-                        "0.058928, 0.075283, 0.11916, 0.23705, 0.55200, 1.3933, 3.6395", \
-                        "0.059774, 0.075846, 0.11966, 0.23745, 0.55214, 1.3932, 3.6395", \
-                        "0.064622, 0.078773, 0.12038, 0.23760, 0.55256, 1.3933, 3.6398", \
-                        "0.075978, 0.087525, 0.12401, 0.23790, 0.55268, 1.3935, 3.6397");
+                    values ("0.049686, 0.066137, 0.11031, 0.22834, 0.54315, 1.3844, 3.6307", \
+                        "0.049723, 0.066206, 0.11033, 0.22834, 0.54324, 1.3844, 3.6306", \
+                        "0.049723, 0.066209, 0.11035, 0.22835, 0.54327, 1.3845, 3.6307", \
+                        "0.050246, 0.066728, 0.11059, 0.22829, 0.54328, 1.3844, 3.6306", \
+                        "0.051421, 0.067394, 0.11100, 0.22858, 0.54336, 1.3844, 3.6309", \
+                        "0.057242, 0.070994, 0.11194, 0.22880, 0.54348, 1.3846, 3.6307", \
+                        "0.069706, 0.080504, 0.11598, 0.22912, 0.54385, 1.3849, 3.6310");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026961, 0.030275, 0.038029, 0.055903, 0.099478, 0.21833, 0.55243", \
-                        "0.026990, 0.030294, 0.038037, 0.055913, 0.099482, 0.21834, 0.55245", \
-                        "0.026987, 0.030277, 0.038067, 0.055937, 0.099468, 0.21834, 0.55245", \
-                        "0.026995, 0.030307, 0.038083, 0.055950, 0.099495, 0.21831, 0.55243", \
-                        "0.027127, 0.030419, 0.038166, 0.056003, 0.099526, 0.21834, 0.55246", \
-                        "0.027145, 0.030526, 0.038336, 0.056241, 0.10003, 0.21919, 0.55274", \
-                        "0.027297, 0.030611, 0.038401, 0.056325, 0.099971, 0.21901, 0.55368");
+                    values ("0.023623, 0.027110, 0.035030, 0.052912, 0.096438, 0.21558, 0.55018", \
+                        "0.023637, 0.027112, 0.035051, 0.052949, 0.096434, 0.21554, 0.55017", \
+                        "0.023629, 0.027104, 0.035062, 0.052928, 0.096431, 0.21558, 0.55017", \
+                        "0.023637, 0.027135, 0.035075, 0.052948, 0.096455, 0.21558, 0.55018", \
+                        "0.023825, 0.027277, 0.035187, 0.053054, 0.096467, 0.21558, 0.55019", \
+                        "0.023804, 0.027297, 0.035308, 0.053279, 0.096964, 0.21645, 0.55053", \
+                        "0.023918, 0.027439, 0.035428, 0.053345, 0.096921, 0.21626, 0.55144");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031213, 0.032962, 0.037451, 0.049025, 0.079437, 0.16025, 0.37545", \
-                        "0.031149, 0.032866, 0.037359, 0.048964, 0.079448, 0.16030, 0.37552", \
-                        "0.031313, 0.033018, 0.037480, 0.049108, 0.079668, 0.16058, 0.37584", \
-                        "0.032638, 0.034310, 0.038730, 0.050343, 0.080941, 0.16195, 0.37729", \
-                        "0.036465, 0.038098, 0.042448, 0.053989, 0.084573, 0.16566, 0.38109", \
-                        "0.045730, 0.047306, 0.051553, 0.062982, 0.093466, 0.17457, 0.39017", \
-                        "0.067075, 0.068586, 0.072714, 0.083962, 0.11426, 0.19527, 0.41104");
+                    values ("0.029378, 0.031136, 0.035625, 0.047163, 0.077553, 0.15836, 0.37357", \
+                        "0.029326, 0.031059, 0.035537, 0.047127, 0.077566, 0.15844, 0.37364", \
+                        "0.029529, 0.031221, 0.035673, 0.047271, 0.077810, 0.15870, 0.37395", \
+                        "0.030869, 0.032542, 0.036933, 0.048521, 0.079086, 0.16006, 0.37537", \
+                        "0.034683, 0.036313, 0.040641, 0.052158, 0.082708, 0.16375, 0.37916", \
+                        "0.043909, 0.045477, 0.049713, 0.061114, 0.091571, 0.17261, 0.38819", \
+                        "0.065184, 0.066684, 0.070788, 0.082021, 0.11230, 0.19327, 0.40900");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053989, 0.052553, 0.048626, 0.037675, 0.0076609, -0.072995, -0.28861", \
-                        "0.052669, 0.051229, 0.047279, 0.036301, 0.0062957, -0.074351, -0.28991", \
-                        "0.051811, 0.050376, 0.046407, 0.035419, 0.0053941, -0.075232, -0.29072", \
-                        "0.051944, 0.050489, 0.046512, 0.035506, 0.0054931, -0.075137, -0.29070", \
-                        "0.053028, 0.051570, 0.047589, 0.036582, 0.0065995, -0.074037, -0.28960", \
-                        "0.055722, 0.054266, 0.050269, 0.039263, 0.0092656, -0.071353, -0.28687", \
-                        "0.062415, 0.060941, 0.056936, 0.045952, 0.015958, -0.064651, -0.28016");
+                    values ("0.051910, 0.050488, 0.046563, 0.035599, 0.0055756, -0.075088, -0.29061", \
+                        "0.050626, 0.049170, 0.045233, 0.034249, 0.0042164, -0.076428, -0.29193", \
+                        "0.049782, 0.048336, 0.044374, 0.033381, 0.0033536, -0.077261, -0.29277", \
+                        "0.049915, 0.048459, 0.044486, 0.033474, 0.0034520, -0.077188, -0.29275", \
+                        "0.051001, 0.049535, 0.045562, 0.034554, 0.0045489, -0.076090, -0.29163", \
+                        "0.053692, 0.052228, 0.048242, 0.037230, 0.0072179, -0.073409, -0.28894", \
+                        "0.060391, 0.058911, 0.054922, 0.043923, 0.013911, -0.066706, -0.28222");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067400, 0.080355, 0.11377, 0.20007, 0.42651, 1.0283, 2.6341", \
-                        "0.070805, 0.083616, 0.11701, 0.20359, 0.43049, 1.0326, 2.6385", \
-                        "0.077189, 0.089814, 0.12302, 0.20975, 0.43716, 1.0397, 2.6458", \
-                        "0.086123, 0.098653, 0.13157, 0.21807, 0.44583, 1.0490, 2.6555", \
-                        "0.097000, 0.10933, 0.14182, 0.22796, 0.45553, 1.0593, 2.6663", \
-                        "0.10747, 0.11962, 0.15143, 0.23657, 0.46358, 1.0673, 2.6750", \
-                        "0.10855, 0.12120, 0.15225, 0.23592, 0.46130, 1.0642, 2.6721");
+                    values ("0.058361, 0.071462, 0.10492, 0.19115, 0.41739, 1.0191, 2.6248", \
+                        "0.061856, 0.074821, 0.10820, 0.19473, 0.42142, 1.0234, 2.6292", \
+                        "0.068189, 0.080939, 0.11417, 0.20077, 0.42798, 1.0304, 2.6364", \
+                        "0.076850, 0.089546, 0.12253, 0.20888, 0.43638, 1.0393, 2.6457", \
+                        "0.087300, 0.099807, 0.13235, 0.21835, 0.44576, 1.0492, 2.6560", \
+                        "0.096843, 0.10931, 0.14124, 0.22629, 0.45314, 1.0566, 2.6640", \
+                        "0.095682, 0.10951, 0.14101, 0.22466, 0.44997, 1.0527, 2.6602");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17332, 0.17850, 0.18979, 0.21229, 0.25731, 0.35825, 0.61662", \
-                        "0.17510, 0.18025, 0.19152, 0.21399, 0.25903, 0.35997, 0.61838", \
-                        "0.18546, 0.19058, 0.20183, 0.22429, 0.26931, 0.37026, 0.62867", \
-                        "0.21124, 0.21639, 0.22761, 0.25006, 0.29509, 0.39602, 0.65424", \
-                        "0.25569, 0.26081, 0.27206, 0.29452, 0.33956, 0.44048, 0.69892", \
-                        "0.32850, 0.33366, 0.34493, 0.36750, 0.41277, 0.51424, 0.77298", \
-                        "0.46639, 0.47155, 0.48285, 0.50547, 0.55073, 0.65204, 0.91113");
+                    values ("0.16546, 0.17095, 0.18254, 0.20506, 0.24972, 0.35017, 0.60834", \
+                        "0.16730, 0.17275, 0.18432, 0.20682, 0.25149, 0.35195, 0.61005", \
+                        "0.17771, 0.18314, 0.19468, 0.21716, 0.26182, 0.36229, 0.62039", \
+                        "0.20354, 0.20897, 0.22050, 0.24296, 0.28762, 0.38809, 0.64636", \
+                        "0.24796, 0.25337, 0.26491, 0.28742, 0.33209, 0.43255, 0.69081", \
+                        "0.32071, 0.32617, 0.33773, 0.36033, 0.40523, 0.50622, 0.76464", \
+                        "0.45858, 0.46404, 0.47565, 0.49829, 0.54320, 0.64404, 0.90295");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058361, 0.074840, 0.11893, 0.23713, 0.55209, 1.3933, 3.6396", \
-                        "0.058388, 0.074900, 0.11899, 0.23699, 0.55198, 1.3933, 3.6396", \
-                        "0.058393, 0.074877, 0.11906, 0.23697, 0.55199, 1.3933, 3.6395", \
-                        "0.058928, 0.075283, 0.11916, 0.23705, 0.55200, 1.3933, 3.6395", \
-                        "0.059774, 0.075846, 0.11966, 0.23745, 0.55214, 1.3932, 3.6395", \
-                        "0.064622, 0.078773, 0.12038, 0.23760, 0.55256, 1.3933, 3.6398", \
-                        "0.075978, 0.087525, 0.12401, 0.23790, 0.55268, 1.3935, 3.6397");
+                    values ("0.049686, 0.066137, 0.11031, 0.22834, 0.54315, 1.3844, 3.6307", \
+                        "0.049723, 0.066206, 0.11033, 0.22834, 0.54324, 1.3844, 3.6306", \
+                        "0.049723, 0.066209, 0.11035, 0.22835, 0.54327, 1.3845, 3.6307", \
+                        "0.050246, 0.066728, 0.11059, 0.22829, 0.54328, 1.3844, 3.6306", \
+                        "0.051421, 0.067394, 0.11100, 0.22858, 0.54336, 1.3844, 3.6309", \
+                        "0.057242, 0.070994, 0.11194, 0.22880, 0.54348, 1.3846, 3.6307", \
+                        "0.069706, 0.080504, 0.11598, 0.22912, 0.54385, 1.3849, 3.6310");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026961, 0.030275, 0.038029, 0.055903, 0.099478, 0.21833, 0.55243", \
-                        "0.026990, 0.030294, 0.038037, 0.055913, 0.099482, 0.21834, 0.55245", \
-                        "0.026987, 0.030277, 0.038067, 0.055937, 0.099468, 0.21834, 0.55245", \
-                        "0.026995, 0.030307, 0.038083, 0.055950, 0.099495, 0.21831, 0.55243", \
-                        "0.027127, 0.030419, 0.038166, 0.056003, 0.099526, 0.21834, 0.55246", \
-                        "0.027145, 0.030526, 0.038336, 0.056241, 0.10003, 0.21919, 0.55274", \
-                        "0.027297, 0.030611, 0.038401, 0.056325, 0.099971, 0.21901, 0.55368");
+                    values ("0.023623, 0.027110, 0.035030, 0.052912, 0.096438, 0.21558, 0.55018", \
+                        "0.023637, 0.027112, 0.035051, 0.052949, 0.096434, 0.21554, 0.55017", \
+                        "0.023629, 0.027104, 0.035062, 0.052928, 0.096431, 0.21558, 0.55017", \
+                        "0.023637, 0.027135, 0.035075, 0.052948, 0.096455, 0.21558, 0.55018", \
+                        "0.023825, 0.027277, 0.035187, 0.053054, 0.096467, 0.21558, 0.55019", \
+                        "0.023804, 0.027297, 0.035308, 0.053279, 0.096964, 0.21645, 0.55053", \
+                        "0.023918, 0.027439, 0.035428, 0.053345, 0.096921, 0.21626, 0.55144");
                 }
             }
             timing () {
@@ -253,46 +253,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063161, 0.075631, 0.10831, 0.19386, 0.41985, 1.0215, 2.6272", \
-                        "0.067376, 0.079716, 0.11232, 0.19817, 0.42475, 1.0268, 2.6327", \
-                        "0.078291, 0.090460, 0.12267, 0.20832, 0.43523, 1.0379, 2.6442", \
-                        "0.10228, 0.11472, 0.14687, 0.23210, 0.45872, 1.0618, 2.6687", \
-                        "0.14431, 0.16074, 0.19933, 0.28754, 0.51405, 1.1170, 2.7245", \
-                        "0.21739, 0.24087, 0.29415, 0.40553, 0.64295, 1.2461, 2.8536", \
-                        "0.36209, 0.39344, 0.46609, 0.61960, 0.91976, 1.5460, 3.1537");
+                    values ("0.056349, 0.068888, 0.10169, 0.18735, 0.41336, 1.0150, 2.6207", \
+                        "0.060696, 0.073055, 0.10572, 0.19168, 0.41823, 1.0203, 2.6262", \
+                        "0.071690, 0.083871, 0.11619, 0.20181, 0.42875, 1.0314, 2.6377", \
+                        "0.094982, 0.10813, 0.14041, 0.22568, 0.45226, 1.0554, 2.6622", \
+                        "0.13466, 0.15214, 0.19200, 0.28114, 0.50764, 1.1106, 2.7180", \
+                        "0.20369, 0.22866, 0.28430, 0.39798, 0.63653, 1.2397, 2.8471", \
+                        "0.34415, 0.37721, 0.45259, 0.60943, 0.91233, 1.5396, 3.1472");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013543, 0.015720, 0.021256, 0.035309, 0.071839, 0.16863, 0.42659", \
-                        "0.018012, 0.020142, 0.025510, 0.039500, 0.076019, 0.17280, 0.43077", \
-                        "0.024296, 0.027494, 0.034694, 0.049474, 0.085866, 0.18258, 0.44053", \
-                        "0.029888, 0.034725, 0.045706, 0.067893, 0.10903, 0.20542, 0.46318", \
-                        "0.029249, 0.036632, 0.053428, 0.087439, 0.14989, 0.25888, 0.51582", \
-                        "0.0080043, 0.019138, 0.044651, 0.096676, 0.19242, 0.35699, 0.63888", \
-                        "-0.071117, -0.054048, -0.015170, 0.064121, 0.21036, 0.46234, 0.88120");
+                    values ("0.012333, 0.014552, 0.020152, 0.034250, 0.070796, 0.16759, 0.42557", \
+                        "0.016728, 0.019041, 0.024425, 0.038443, 0.074975, 0.17176, 0.42973", \
+                        "0.022388, 0.025822, 0.033365, 0.048431, 0.084826, 0.18155, 0.43949", \
+                        "0.027008, 0.032201, 0.043677, 0.066432, 0.10799, 0.20437, 0.46218", \
+                        "0.024983, 0.032842, 0.050337, 0.085217, 0.14841, 0.25786, 0.51479", \
+                        "0.0014712, 0.013376, 0.039986, 0.093295, 0.19016, 0.35557, 0.63787", \
+                        "-0.080959, -0.062832, -0.022225, 0.058994, 0.20694, 0.46018, 0.87975");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057913, 0.074520, 0.11885, 0.23687, 0.55206, 1.3932, 3.6396", \
-                        "0.057925, 0.074592, 0.11892, 0.23685, 0.55210, 1.3932, 3.6397", \
-                        "0.058062, 0.074577, 0.11879, 0.23683, 0.55211, 1.3932, 3.6397", \
-                        "0.063182, 0.078253, 0.12000, 0.23709, 0.55209, 1.3933, 3.6395", \
-                        "0.084565, 0.098776, 0.13563, 0.24244, 0.55203, 1.3933, 3.6397", \
-                        "0.12559, 0.14256, 0.18339, 0.28359, 0.56488, 1.3934, 3.6398", \
-                        "0.19093, 0.21274, 0.26638, 0.38713, 0.65878, 1.4170, 3.6396");
+                    values ("0.049059, 0.065680, 0.11001, 0.22806, 0.54307, 1.3844, 3.6308", \
+                        "0.049058, 0.065611, 0.11000, 0.22815, 0.54307, 1.3844, 3.6308", \
+                        "0.049242, 0.065751, 0.11002, 0.22817, 0.54323, 1.3844, 3.6309", \
+                        "0.055474, 0.070134, 0.11145, 0.22824, 0.54322, 1.3845, 3.6307", \
+                        "0.076455, 0.090772, 0.12809, 0.23424, 0.54331, 1.3844, 3.6309", \
+                        "0.11618, 0.13339, 0.17557, 0.27667, 0.55661, 1.3845, 3.6307", \
+                        "0.17925, 0.20150, 0.25634, 0.37890, 0.65156, 1.4084, 3.6309");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010501, 0.013117, 0.019865, 0.037569, 0.084909, 0.21163, 0.55028", \
-                        "0.012097, 0.014180, 0.020154, 0.037510, 0.084911, 0.21169, 0.55024", \
-                        "0.018490, 0.020755, 0.025899, 0.040088, 0.084906, 0.21169, 0.55026", \
-                        "0.029508, 0.032910, 0.040538, 0.056059, 0.092307, 0.21172, 0.55032", \
-                        "0.048564, 0.053800, 0.065343, 0.088612, 0.13096, 0.22790, 0.55035", \
-                        "0.082468, 0.090504, 0.10814, 0.14335, 0.20691, 0.31664, 0.58026", \
-                        "0.14586, 0.15882, 0.18613, 0.23909, 0.33438, 0.49914, 0.77629");
+                    values ("0.0091272, 0.011750, 0.018532, 0.036248, 0.083592, 0.21033, 0.54899", \
+                        "0.011062, 0.013067, 0.018954, 0.036184, 0.083591, 0.21035, 0.54894", \
+                        "0.017149, 0.019568, 0.024982, 0.038963, 0.083589, 0.21034, 0.54892", \
+                        "0.027478, 0.031151, 0.039196, 0.055049, 0.091224, 0.21040, 0.54902", \
+                        "0.045361, 0.051009, 0.063253, 0.087100, 0.13016, 0.22673, 0.54901", \
+                        "0.077546, 0.086265, 0.10499, 0.14104, 0.20561, 0.31563, 0.57933", \
+                        "0.13804, 0.15216, 0.18124, 0.23581, 0.33211, 0.49791, 0.77571");
                 }
             }
             internal_power () {
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012723, 0.014389, 0.018778, 0.030261, 0.060623, 0.14140, 0.35659", \
-                        "0.012512, 0.014162, 0.018540, 0.030067, 0.060512, 0.14136, 0.35658", \
-                        "0.012371, 0.014002, 0.018332, 0.029827, 0.060320, 0.14126, 0.35654", \
-                        "0.012283, 0.013897, 0.018197, 0.029632, 0.060080, 0.14108, 0.35646", \
-                        "0.012247, 0.013848, 0.018125, 0.029508, 0.059881, 0.14083, 0.35631", \
-                        "0.012742, 0.014273, 0.018431, 0.029676, 0.059886, 0.14069, 0.35615", \
-                        "0.015272, 0.016613, 0.020428, 0.031184, 0.060828, 0.14114, 0.35627");
+                    values ("0.011697, 0.013373, 0.017775, 0.029270, 0.059637, 0.14041, 0.35562", \
+                        "0.011504, 0.013158, 0.017543, 0.029077, 0.059525, 0.14037, 0.35560", \
+                        "0.011380, 0.013001, 0.017346, 0.028860, 0.059335, 0.14027, 0.35556", \
+                        "0.011300, 0.012914, 0.017218, 0.028656, 0.059099, 0.14009, 0.35545", \
+                        "0.011263, 0.012868, 0.017145, 0.028533, 0.058904, 0.13986, 0.35534", \
+                        "0.011809, 0.013323, 0.017468, 0.028702, 0.058912, 0.13972, 0.35518", \
+                        "0.014468, 0.015760, 0.019521, 0.030244, 0.059862, 0.14017, 0.35530");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0011489, -0.00042578, -0.0046580, -0.015976, -0.046200, -0.12691, -0.34248", \
-                        "0.0010100, -0.00055852, -0.0047730, -0.016069, -0.046282, -0.12696, -0.34256", \
-                        "0.00084164, -0.00071486, -0.0049024, -0.016162, -0.046346, -0.12705, -0.34260", \
-                        "0.00069363, -0.00086064, -0.0050306, -0.016261, -0.046411, -0.12708, -0.34266", \
-                        "0.00080064, -0.00079423, -0.0050282, -0.016293, -0.046441, -0.12710, -0.34264", \
-                        "0.0017643, 0.000085369, -0.0043289, -0.015863, -0.046230, -0.12700, -0.34260", \
-                        "0.0049129, 0.0031079, -0.0015984, -0.013711, -0.044868, -0.12628, -0.34223");
+                    values ("0.00042962, -0.0011443, -0.0053755, -0.016698, -0.046918, -0.12763, -0.34323", \
+                        "0.00028435, -0.0012808, -0.0054923, -0.016786, -0.046999, -0.12771, -0.34328", \
+                        "0.00010238, -0.0014430, -0.0056241, -0.016880, -0.047063, -0.12774, -0.34329", \
+                        "-0.000038700, -0.0015829, -0.0057579, -0.016979, -0.047124, -0.12780, -0.34336", \
+                        "0.00010287, -0.0014969, -0.0057344, -0.017011, -0.047156, -0.12782, -0.34337", \
+                        "0.0011158, -0.00057334, -0.0050066, -0.016561, -0.046938, -0.12772, -0.34331", \
+                        "0.0043389, 0.0025145, -0.0022225, -0.014372, -0.045559, -0.12699, -0.34294");
                 }
             }
             timing () {
@@ -329,46 +329,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063161, 0.075631, 0.10831, 0.19386, 0.41985, 1.0215, 2.6272", \
-                        "0.067376, 0.079716, 0.11232, 0.19817, 0.42475, 1.0268, 2.6327", \
-                        "0.078291, 0.090460, 0.12267, 0.20832, 0.43523, 1.0379, 2.6442", \
-                        "0.10228, 0.11472, 0.14687, 0.23210, 0.45872, 1.0618, 2.6687", \
-                        "0.14431, 0.16074, 0.19933, 0.28754, 0.51405, 1.1170, 2.7245", \
-                        "0.21739, 0.24087, 0.29415, 0.40553, 0.64295, 1.2461, 2.8536", \
-                        "0.36209, 0.39344, 0.46609, 0.61960, 0.91976, 1.5460, 3.1537");
+                    values ("0.056349, 0.068888, 0.10169, 0.18735, 0.41336, 1.0150, 2.6207", \
+                        "0.060696, 0.073055, 0.10572, 0.19168, 0.41823, 1.0203, 2.6262", \
+                        "0.071690, 0.083871, 0.11619, 0.20181, 0.42875, 1.0314, 2.6377", \
+                        "0.094982, 0.10813, 0.14041, 0.22568, 0.45226, 1.0554, 2.6622", \
+                        "0.13466, 0.15214, 0.19200, 0.28114, 0.50764, 1.1106, 2.7180", \
+                        "0.20369, 0.22866, 0.28430, 0.39798, 0.63653, 1.2397, 2.8471", \
+                        "0.34415, 0.37721, 0.45259, 0.60943, 0.91233, 1.5396, 3.1472");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013543, 0.015720, 0.021256, 0.035309, 0.071839, 0.16863, 0.42659", \
-                        "0.018012, 0.020142, 0.025510, 0.039500, 0.076019, 0.17280, 0.43077", \
-                        "0.024296, 0.027494, 0.034694, 0.049474, 0.085866, 0.18258, 0.44053", \
-                        "0.029888, 0.034725, 0.045706, 0.067893, 0.10903, 0.20542, 0.46318", \
-                        "0.029249, 0.036632, 0.053428, 0.087439, 0.14989, 0.25888, 0.51582", \
-                        "0.0080043, 0.019138, 0.044651, 0.096676, 0.19242, 0.35699, 0.63888", \
-                        "-0.071117, -0.054048, -0.015170, 0.064121, 0.21036, 0.46234, 0.88120");
+                    values ("0.012333, 0.014552, 0.020152, 0.034250, 0.070796, 0.16759, 0.42557", \
+                        "0.016728, 0.019041, 0.024425, 0.038443, 0.074975, 0.17176, 0.42973", \
+                        "0.022388, 0.025822, 0.033365, 0.048431, 0.084826, 0.18155, 0.43949", \
+                        "0.027008, 0.032201, 0.043677, 0.066432, 0.10799, 0.20437, 0.46218", \
+                        "0.024983, 0.032842, 0.050337, 0.085217, 0.14841, 0.25786, 0.51479", \
+                        "0.0014712, 0.013376, 0.039986, 0.093295, 0.19016, 0.35557, 0.63787", \
+                        "-0.080959, -0.062832, -0.022225, 0.058994, 0.20694, 0.46018, 0.87975");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057913, 0.074520, 0.11885, 0.23687, 0.55206, 1.3932, 3.6396", \
-                        "0.057925, 0.074592, 0.11892, 0.23685, 0.55210, 1.3932, 3.6397", \
-                        "0.058062, 0.074577, 0.11879, 0.23683, 0.55211, 1.3932, 3.6397", \
-                        "0.063182, 0.078253, 0.12000, 0.23709, 0.55209, 1.3933, 3.6395", \
-                        "0.084565, 0.098776, 0.13563, 0.24244, 0.55203, 1.3933, 3.6397", \
-                        "0.12559, 0.14256, 0.18339, 0.28359, 0.56488, 1.3934, 3.6398", \
-                        "0.19093, 0.21274, 0.26638, 0.38713, 0.65878, 1.4170, 3.6396");
+                    values ("0.049059, 0.065680, 0.11001, 0.22806, 0.54307, 1.3844, 3.6308", \
+                        "0.049058, 0.065611, 0.11000, 0.22815, 0.54307, 1.3844, 3.6308", \
+                        "0.049242, 0.065751, 0.11002, 0.22817, 0.54323, 1.3844, 3.6309", \
+                        "0.055474, 0.070134, 0.11145, 0.22824, 0.54322, 1.3845, 3.6307", \
+                        "0.076455, 0.090772, 0.12809, 0.23424, 0.54331, 1.3844, 3.6309", \
+                        "0.11618, 0.13339, 0.17557, 0.27667, 0.55661, 1.3845, 3.6307", \
+                        "0.17925, 0.20150, 0.25634, 0.37890, 0.65156, 1.4084, 3.6309");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010501, 0.013117, 0.019865, 0.037569, 0.084909, 0.21163, 0.55028", \
-                        "0.012097, 0.014180, 0.020154, 0.037510, 0.084911, 0.21169, 0.55024", \
-                        "0.018490, 0.020755, 0.025899, 0.040088, 0.084906, 0.21169, 0.55026", \
-                        "0.029508, 0.032910, 0.040538, 0.056059, 0.092307, 0.21172, 0.55032", \
-                        "0.048564, 0.053800, 0.065343, 0.088612, 0.13096, 0.22790, 0.55035", \
-                        "0.082468, 0.090504, 0.10814, 0.14335, 0.20691, 0.31664, 0.58026", \
-                        "0.14586, 0.15882, 0.18613, 0.23909, 0.33438, 0.49914, 0.77629");
+                    values ("0.0091272, 0.011750, 0.018532, 0.036248, 0.083592, 0.21033, 0.54899", \
+                        "0.011062, 0.013067, 0.018954, 0.036184, 0.083591, 0.21035, 0.54894", \
+                        "0.017149, 0.019568, 0.024982, 0.038963, 0.083589, 0.21034, 0.54892", \
+                        "0.027478, 0.031151, 0.039196, 0.055049, 0.091224, 0.21040, 0.54902", \
+                        "0.045361, 0.051009, 0.063253, 0.087100, 0.13016, 0.22673, 0.54901", \
+                        "0.077546, 0.086265, 0.10499, 0.14104, 0.20561, 0.31563, 0.57933", \
+                        "0.13804, 0.15216, 0.18124, 0.23581, 0.33211, 0.49791, 0.77571");
                 }
             }
         }

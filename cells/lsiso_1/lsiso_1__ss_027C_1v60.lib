@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0045296;
-            rise_capacitance : 0.0045264;
-            fall_capacitance : 0.0045328;
+            capacitance : 0.0045232;
+            rise_capacitance : 0.0045201;
+            fall_capacitance : 0.0045263;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0020842;
-            rise_capacitance : 0.0020788;
-            fall_capacitance : 0.0020896;
+            capacitance : 0.0020540;
+            rise_capacitance : 0.0020499;
+            fall_capacitance : 0.0020580;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -116,7 +116,7 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.033979;
+            max_capacitance : 0.034414;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15699, 0.18479, 0.25682, 0.44443, 0.93988, 2.2597, 5.7826", \
-                        "0.16222, 0.18994, 0.26205, 0.44996, 0.94565, 2.2655, 5.7885", \
-                        "0.17370, 0.20135, 0.27360, 0.46221, 0.95875, 2.2791, 5.8023", \
-                        "0.19925, 0.22670, 0.29886, 0.48794, 0.98555, 2.3068, 5.8303", \
-                        "0.24699, 0.27428, 0.34603, 0.53496, 1.0333, 2.3557, 5.8800", \
-                        "0.33494, 0.36217, 0.43376, 0.62236, 1.1207, 2.4440, 5.9694", \
-                        "0.51151, 0.53865, 0.60964, 0.79761, 1.2957, 2.6192, 6.1458");
+                    values ("0.13664, 0.16468, 0.23679, 0.42428, 0.91951, 2.2392, 5.7621", \
+                        "0.14195, 0.16986, 0.24204, 0.42981, 0.92528, 2.2451, 5.7680", \
+                        "0.15365, 0.18143, 0.25375, 0.44219, 0.93845, 2.2586, 5.7817", \
+                        "0.17919, 0.20682, 0.27896, 0.46777, 0.96501, 2.2860, 5.8094", \
+                        "0.22635, 0.25385, 0.32564, 0.51430, 1.0122, 2.3341, 5.8582", \
+                        "0.31291, 0.34042, 0.41212, 0.60062, 1.0984, 2.4212, 5.9463", \
+                        "0.48736, 0.51496, 0.58619, 0.77404, 1.2717, 2.5947, 6.1208");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.43530, 0.44566, 0.46821, 0.51278, 0.60147, 0.79946, 1.3052", \
-                        "0.43455, 0.44495, 0.46744, 0.51208, 0.60079, 0.79881, 1.3045", \
-                        "0.44372, 0.45407, 0.47653, 0.52108, 0.60980, 0.80786, 1.3135", \
-                        "0.47699, 0.48732, 0.50975, 0.55425, 0.64299, 0.84102, 1.3468", \
-                        "0.56205, 0.57233, 0.59471, 0.63918, 0.72785, 0.92586, 1.4316", \
-                        "0.73414, 0.74449, 0.76685, 0.81132, 0.89996, 1.0980, 1.6037", \
-                        "1.0449, 1.0552, 1.0777, 1.1224, 1.2115, 1.4100, 1.9156");
+                    values ("0.41598, 0.42694, 0.45010, 0.49470, 0.58266, 0.77968, 1.2851", \
+                        "0.41519, 0.42617, 0.44926, 0.49393, 0.58192, 0.77898, 1.2843", \
+                        "0.42443, 0.43537, 0.45843, 0.50302, 0.59101, 0.78812, 1.2936", \
+                        "0.45786, 0.46872, 0.49172, 0.53628, 0.62429, 0.82140, 1.3268", \
+                        "0.54285, 0.55377, 0.57670, 0.62125, 0.70922, 0.90629, 1.4118", \
+                        "0.71504, 0.72599, 0.74893, 0.79340, 0.88134, 1.0784, 1.5839", \
+                        "1.0256, 1.0365, 1.0596, 1.1044, 1.1928, 1.3904, 1.8958");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12352, 0.15745, 0.24841, 0.49200, 1.1418, 2.8774, 7.5119", \
-                        "0.12347, 0.15759, 0.24853, 0.49194, 1.1419, 2.8774, 7.5119", \
-                        "0.12357, 0.15763, 0.24861, 0.49197, 1.1418, 2.8774, 7.5118", \
-                        "0.12362, 0.15764, 0.24860, 0.49188, 1.1419, 2.8774, 7.5119", \
-                        "0.12431, 0.15801, 0.24882, 0.49200, 1.1419, 2.8774, 7.5120", \
-                        "0.12611, 0.15957, 0.24989, 0.49258, 1.1419, 2.8775, 7.5119", \
-                        "0.13024, 0.16236, 0.25118, 0.49358, 1.1426, 2.8775, 7.5120");
+                    values ("0.10570, 0.13966, 0.23062, 0.47380, 1.1235, 2.8591, 7.4936", \
+                        "0.10562, 0.13972, 0.23061, 0.47377, 1.1235, 2.8591, 7.4935", \
+                        "0.10581, 0.13975, 0.23069, 0.47379, 1.1235, 2.8591, 7.4936", \
+                        "0.10576, 0.13973, 0.23055, 0.47382, 1.1236, 2.8591, 7.4936", \
+                        "0.10654, 0.14017, 0.23079, 0.47380, 1.1235, 2.8591, 7.4936", \
+                        "0.10862, 0.14197, 0.23190, 0.47449, 1.1235, 2.8591, 7.4936", \
+                        "0.11383, 0.14524, 0.23348, 0.47508, 1.1244, 2.8592, 7.4937");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056810, 0.062849, 0.077344, 0.11189, 0.19729, 0.43036, 1.0855", \
-                        "0.056740, 0.062839, 0.077360, 0.11197, 0.19735, 0.43041, 1.0855", \
-                        "0.056821, 0.062742, 0.077372, 0.11199, 0.19730, 0.43046, 1.0855", \
-                        "0.056939, 0.062879, 0.077484, 0.11202, 0.19736, 0.43045, 1.0854", \
-                        "0.056876, 0.062886, 0.077468, 0.11203, 0.19736, 0.43041, 1.0855", \
-                        "0.056854, 0.062976, 0.077412, 0.11205, 0.19733, 0.43047, 1.0853", \
-                        "0.057284, 0.063421, 0.078027, 0.11277, 0.19828, 0.43104, 1.0854");
+                    values ("0.050202, 0.056361, 0.071222, 0.10578, 0.19098, 0.42453, 1.0805", \
+                        "0.050214, 0.056408, 0.071149, 0.10581, 0.19102, 0.42461, 1.0805", \
+                        "0.050205, 0.056426, 0.071301, 0.10581, 0.19104, 0.42463, 1.0805", \
+                        "0.050214, 0.056366, 0.071278, 0.10589, 0.19099, 0.42464, 1.0805", \
+                        "0.050103, 0.056448, 0.071183, 0.10589, 0.19098, 0.42464, 1.0805", \
+                        "0.050160, 0.056365, 0.071358, 0.10591, 0.19106, 0.42453, 1.0805", \
+                        "0.050538, 0.056894, 0.071752, 0.10655, 0.19206, 0.42528, 1.0806");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022189, 0.023347, 0.026319, 0.034045, 0.054456, 0.10716, 0.23029", \
-                        "0.022111, 0.023274, 0.026243, 0.033977, 0.054410, 0.10711, 0.23028", \
-                        "0.022001, 0.023139, 0.026124, 0.033886, 0.054355, 0.10710, 0.23035", \
-                        "0.022044, 0.023182, 0.026147, 0.033954, 0.054451, 0.10728, 0.23074", \
-                        "0.023070, 0.024197, 0.027152, 0.034939, 0.055474, 0.10849, 0.23255", \
-                        "0.026161, 0.027270, 0.030217, 0.037982, 0.058521, 0.11187, 0.23745", \
-                        "0.034074, 0.035163, 0.038066, 0.045787, 0.066295, 0.12016, 0.24905");
+                    values ("0.020897, 0.022047, 0.025016, 0.032723, 0.053136, 0.10591, 0.22933", \
+                        "0.020819, 0.021966, 0.024924, 0.032652, 0.053080, 0.10587, 0.22931", \
+                        "0.020715, 0.021846, 0.024809, 0.032565, 0.053025, 0.10585, 0.22939", \
+                        "0.020777, 0.021901, 0.024866, 0.032653, 0.053134, 0.10603, 0.22981", \
+                        "0.021786, 0.022901, 0.025854, 0.033622, 0.054136, 0.10721, 0.23156", \
+                        "0.024839, 0.025955, 0.028887, 0.036636, 0.057155, 0.11054, 0.23641", \
+                        "0.032704, 0.033793, 0.036692, 0.044395, 0.064884, 0.11877, 0.24791");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036224, 0.035286, 0.032656, 0.025296, 0.0050724, -0.049220, -0.19440", \
-                        "0.035284, 0.034325, 0.031693, 0.024333, 0.0041137, -0.050172, -0.19533", \
-                        "0.034383, 0.033426, 0.030787, 0.023404, 0.0032173, -0.051090, -0.19622", \
-                        "0.033753, 0.032777, 0.030127, 0.022760, 0.0025449, -0.051755, -0.19689", \
-                        "0.033375, 0.032411, 0.029758, 0.022372, 0.0021578, -0.052132, -0.19726", \
-                        "0.033706, 0.032737, 0.030075, 0.022687, 0.0024786, -0.051821, -0.19695", \
-                        "0.034720, 0.033740, 0.031079, 0.023690, 0.0034833, -0.050817, -0.19594");
+                    values ("0.034923, 0.033975, 0.031342, 0.023982, 0.0037754, -0.050558, -0.19569", \
+                        "0.033950, 0.033000, 0.030372, 0.023008, 0.0028036, -0.051519, -0.19669", \
+                        "0.033087, 0.032107, 0.029468, 0.022112, 0.0018820, -0.052427, -0.19753", \
+                        "0.032422, 0.031463, 0.028813, 0.021456, 0.0012205, -0.053087, -0.19821", \
+                        "0.032058, 0.031098, 0.028449, 0.021062, 0.00084150, -0.053457, -0.19859", \
+                        "0.032397, 0.031439, 0.028776, 0.021375, 0.0011605, -0.053143, -0.19827", \
+                        "0.033409, 0.032437, 0.029776, 0.022379, 0.0021665, -0.052137, -0.19727");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15699, 0.18479, 0.25682, 0.44443, 0.93988, 2.2597, 5.7826", \
-                        "0.16222, 0.18994, 0.26205, 0.44996, 0.94565, 2.2655, 5.7885", \
-                        "0.17370, 0.20135, 0.27360, 0.46221, 0.95875, 2.2791, 5.8023", \
-                        "0.19925, 0.22670, 0.29886, 0.48794, 0.98555, 2.3068, 5.8303", \
-                        "0.24699, 0.27428, 0.34603, 0.53496, 1.0333, 2.3557, 5.8800", \
-                        "0.33494, 0.36217, 0.43376, 0.62236, 1.1207, 2.4440, 5.9694", \
-                        "0.51151, 0.53865, 0.60964, 0.79761, 1.2957, 2.6192, 6.1458");
+                    values ("0.13664, 0.16468, 0.23679, 0.42428, 0.91951, 2.2392, 5.7621", \
+                        "0.14195, 0.16986, 0.24204, 0.42981, 0.92528, 2.2451, 5.7680", \
+                        "0.15365, 0.18143, 0.25375, 0.44219, 0.93845, 2.2586, 5.7817", \
+                        "0.17919, 0.20682, 0.27896, 0.46777, 0.96501, 2.2860, 5.8094", \
+                        "0.22635, 0.25385, 0.32564, 0.51430, 1.0122, 2.3341, 5.8582", \
+                        "0.31291, 0.34042, 0.41212, 0.60062, 1.0984, 2.4212, 5.9463", \
+                        "0.48736, 0.51496, 0.58619, 0.77404, 1.2717, 2.5947, 6.1208");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.43530, 0.44566, 0.46821, 0.51278, 0.60147, 0.79946, 1.3052", \
-                        "0.43455, 0.44495, 0.46744, 0.51208, 0.60079, 0.79881, 1.3045", \
-                        "0.44372, 0.45407, 0.47653, 0.52108, 0.60980, 0.80786, 1.3135", \
-                        "0.47699, 0.48732, 0.50975, 0.55425, 0.64299, 0.84102, 1.3468", \
-                        "0.56205, 0.57233, 0.59471, 0.63918, 0.72785, 0.92586, 1.4316", \
-                        "0.73414, 0.74449, 0.76685, 0.81132, 0.89996, 1.0980, 1.6037", \
-                        "1.0449, 1.0552, 1.0777, 1.1224, 1.2115, 1.4100, 1.9156");
+                    values ("0.41598, 0.42694, 0.45010, 0.49470, 0.58266, 0.77968, 1.2851", \
+                        "0.41519, 0.42617, 0.44926, 0.49393, 0.58192, 0.77898, 1.2843", \
+                        "0.42443, 0.43537, 0.45843, 0.50302, 0.59101, 0.78812, 1.2936", \
+                        "0.45786, 0.46872, 0.49172, 0.53628, 0.62429, 0.82140, 1.3268", \
+                        "0.54285, 0.55377, 0.57670, 0.62125, 0.70922, 0.90629, 1.4118", \
+                        "0.71504, 0.72599, 0.74893, 0.79340, 0.88134, 1.0784, 1.5839", \
+                        "1.0256, 1.0365, 1.0596, 1.1044, 1.1928, 1.3904, 1.8958");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12352, 0.15745, 0.24841, 0.49200, 1.1418, 2.8774, 7.5119", \
-                        "0.12347, 0.15759, 0.24853, 0.49194, 1.1419, 2.8774, 7.5119", \
-                        "0.12357, 0.15763, 0.24861, 0.49197, 1.1418, 2.8774, 7.5118", \
-                        "0.12362, 0.15764, 0.24860, 0.49188, 1.1419, 2.8774, 7.5119", \
-                        "0.12431, 0.15801, 0.24882, 0.49200, 1.1419, 2.8774, 7.5120", \
-                        "0.12611, 0.15957, 0.24989, 0.49258, 1.1419, 2.8775, 7.5119", \
-                        "0.13024, 0.16236, 0.25118, 0.49358, 1.1426, 2.8775, 7.5120");
+                    values ("0.10570, 0.13966, 0.23062, 0.47380, 1.1235, 2.8591, 7.4936", \
+                        "0.10562, 0.13972, 0.23061, 0.47377, 1.1235, 2.8591, 7.4935", \
+                        "0.10581, 0.13975, 0.23069, 0.47379, 1.1235, 2.8591, 7.4936", \
+                        "0.10576, 0.13973, 0.23055, 0.47382, 1.1236, 2.8591, 7.4936", \
+                        "0.10654, 0.14017, 0.23079, 0.47380, 1.1235, 2.8591, 7.4936", \
+                        "0.10862, 0.14197, 0.23190, 0.47449, 1.1235, 2.8591, 7.4936", \
+                        "0.11383, 0.14524, 0.23348, 0.47508, 1.1244, 2.8592, 7.4937");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056810, 0.062849, 0.077344, 0.11189, 0.19729, 0.43036, 1.0855", \
-                        "0.056740, 0.062839, 0.077360, 0.11197, 0.19735, 0.43041, 1.0855", \
-                        "0.056821, 0.062742, 0.077372, 0.11199, 0.19730, 0.43046, 1.0855", \
-                        "0.056939, 0.062879, 0.077484, 0.11202, 0.19736, 0.43045, 1.0854", \
-                        "0.056876, 0.062886, 0.077468, 0.11203, 0.19736, 0.43041, 1.0855", \
-                        "0.056854, 0.062976, 0.077412, 0.11205, 0.19733, 0.43047, 1.0853", \
-                        "0.057284, 0.063421, 0.078027, 0.11277, 0.19828, 0.43104, 1.0854");
+                    values ("0.050202, 0.056361, 0.071222, 0.10578, 0.19098, 0.42453, 1.0805", \
+                        "0.050214, 0.056408, 0.071149, 0.10581, 0.19102, 0.42461, 1.0805", \
+                        "0.050205, 0.056426, 0.071301, 0.10581, 0.19104, 0.42463, 1.0805", \
+                        "0.050214, 0.056366, 0.071278, 0.10589, 0.19099, 0.42464, 1.0805", \
+                        "0.050103, 0.056448, 0.071183, 0.10589, 0.19098, 0.42464, 1.0805", \
+                        "0.050160, 0.056365, 0.071358, 0.10591, 0.19106, 0.42453, 1.0805", \
+                        "0.050538, 0.056894, 0.071752, 0.10655, 0.19206, 0.42528, 1.0806");
                 }
             }
             timing () {
@@ -253,46 +253,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14272, 0.16951, 0.24002, 0.42615, 0.92085, 2.2404, 5.7632", \
-                        "0.14715, 0.17415, 0.24518, 0.43216, 0.92753, 2.2474, 5.7704", \
-                        "0.16112, 0.18800, 0.25910, 0.44677, 0.94315, 2.2637, 5.7871", \
-                        "0.19622, 0.22281, 0.29341, 0.48090, 0.97810, 2.2997, 5.8237", \
-                        "0.27368, 0.30014, 0.37033, 0.55708, 1.0540, 2.3766, 5.9017", \
-                        "0.43421, 0.46666, 0.54429, 0.73124, 1.2275, 2.5500, 6.0761", \
-                        "0.73833, 0.78632, 0.89455, 1.1239, 1.6286, 2.9512, 6.4776");
+                    values ("0.12792, 0.15488, 0.22558, 0.41179, 0.90653, 2.2260, 5.7489", \
+                        "0.13229, 0.15948, 0.23070, 0.41782, 0.91322, 2.2331, 5.7561", \
+                        "0.14645, 0.17343, 0.24465, 0.43243, 0.92885, 2.2494, 5.7728", \
+                        "0.18179, 0.20842, 0.27908, 0.46660, 0.96381, 2.2855, 5.8094", \
+                        "0.25934, 0.28585, 0.35613, 0.54290, 1.0398, 2.3623, 5.8873", \
+                        "0.41569, 0.44965, 0.52943, 0.71711, 1.2134, 2.5358, 6.0619", \
+                        "0.71006, 0.76143, 0.87452, 1.1083, 1.6146, 2.9370, 6.4634");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025011, 0.029143, 0.039747, 0.067012, 0.13839, 0.32780, 0.83276", \
-                        "0.030773, 0.034874, 0.045455, 0.072720, 0.14410, 0.33349, 0.83843", \
-                        "0.044539, 0.048471, 0.058900, 0.086113, 0.15748, 0.34687, 0.85180", \
-                        "0.069804, 0.075836, 0.089346, 0.11737, 0.18862, 0.37795, 0.88284", \
-                        "0.10832, 0.11807, 0.13986, 0.18281, 0.26092, 0.44993, 0.95459", \
-                        "0.16360, 0.17988, 0.21585, 0.28599, 0.40862, 0.61672, 1.1206", \
-                        "0.23167, 0.25967, 0.32115, 0.43901, 0.64030, 0.96423, 1.5050");
+                    values ("0.022702, 0.026911, 0.037608, 0.064939, 0.13634, 0.32574, 0.83073", \
+                        "0.028491, 0.032659, 0.043325, 0.070648, 0.14205, 0.33146, 0.83639", \
+                        "0.042220, 0.046335, 0.056790, 0.084043, 0.15544, 0.34481, 0.84976", \
+                        "0.066212, 0.072666, 0.086833, 0.11532, 0.18658, 0.37591, 0.88083", \
+                        "0.10250, 0.11297, 0.13585, 0.18000, 0.25888, 0.44791, 0.95261", \
+                        "0.15394, 0.17144, 0.20929, 0.28151, 0.40577, 0.61470, 1.1185", \
+                        "0.21500, 0.24524, 0.31003, 0.43153, 0.63559, 0.96137, 1.5030");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12268, 0.15702, 0.24829, 0.49178, 1.1419, 2.8774, 7.5119", \
-                        "0.12270, 0.15699, 0.24823, 0.49178, 1.1418, 2.8774, 7.5119", \
-                        "0.12267, 0.15700, 0.24838, 0.49185, 1.1418, 2.8774, 7.5119", \
-                        "0.12257, 0.15697, 0.24834, 0.49188, 1.1418, 2.8774, 7.5119", \
-                        "0.12595, 0.15857, 0.24847, 0.49186, 1.1418, 2.8774, 7.5119", \
-                        "0.15845, 0.18754, 0.26664, 0.49490, 1.1419, 2.8774, 7.5120", \
-                        "0.24001, 0.27356, 0.35644, 0.55789, 1.1524, 2.8775, 7.5120");
+                    values ("0.10423, 0.13861, 0.22988, 0.47342, 1.1235, 2.8591, 7.4935", \
+                        "0.10430, 0.13858, 0.23000, 0.47352, 1.1235, 2.8590, 7.4935", \
+                        "0.10427, 0.13863, 0.23000, 0.47342, 1.1235, 2.8591, 7.4936", \
+                        "0.10436, 0.13860, 0.23002, 0.47354, 1.1235, 2.8591, 7.4935", \
+                        "0.10866, 0.14098, 0.22996, 0.47349, 1.1235, 2.8591, 7.4936", \
+                        "0.14155, 0.17213, 0.25068, 0.47727, 1.1236, 2.8591, 7.4935", \
+                        "0.22042, 0.25568, 0.34048, 0.54248, 1.1349, 2.8591, 7.4936");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020804, 0.025684, 0.038651, 0.073286, 0.16614, 0.41462, 1.0785", \
-                        "0.020508, 0.025491, 0.038554, 0.073270, 0.16615, 0.41462, 1.0785", \
-                        "0.022460, 0.026659, 0.038661, 0.073201, 0.16615, 0.41470, 1.0786", \
-                        "0.034329, 0.038582, 0.048015, 0.076595, 0.16615, 0.41464, 1.0786", \
-                        "0.057089, 0.063590, 0.077594, 0.10563, 0.17726, 0.41465, 1.0786", \
-                        "0.10020, 0.11021, 0.13192, 0.17338, 0.24872, 0.43819, 1.0784", \
-                        "0.18414, 0.20053, 0.23435, 0.29804, 0.41009, 0.60244, 1.1199");
+                    values ("0.018165, 0.023071, 0.036058, 0.070700, 0.16356, 0.41200, 1.0757", \
+                        "0.017823, 0.022820, 0.035949, 0.070673, 0.16354, 0.41202, 1.0758", \
+                        "0.020235, 0.024415, 0.036241, 0.070597, 0.16357, 0.41207, 1.0760", \
+                        "0.031814, 0.036286, 0.046172, 0.074285, 0.16355, 0.41206, 1.0758", \
+                        "0.053360, 0.060188, 0.074973, 0.10386, 0.17505, 0.41210, 1.0759", \
+                        "0.094460, 0.10536, 0.12805, 0.17092, 0.24708, 0.43596, 1.0759", \
+                        "0.17436, 0.19171, 0.22854, 0.29428, 0.40750, 0.60073, 1.1177");
                 }
             }
             internal_power () {
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0086081, 0.0097050, 0.012604, 0.020282, 0.040657, 0.093361, 0.21662", \
-                        "0.0084832, 0.0095933, 0.012541, 0.020229, 0.040630, 0.093358, 0.21665", \
-                        "0.0083610, 0.0094630, 0.012391, 0.020130, 0.040573, 0.093350, 0.21671", \
-                        "0.0082640, 0.0093640, 0.012275, 0.019996, 0.040481, 0.093335, 0.21687", \
-                        "0.0082012, 0.0092869, 0.012181, 0.019880, 0.040350, 0.093337, 0.21730", \
-                        "0.0081592, 0.0092429, 0.012125, 0.019800, 0.040232, 0.093394, 0.21830", \
-                        "0.0081233, 0.0092043, 0.012079, 0.019739, 0.040155, 0.093625, 0.22050");
+                    values ("0.0079211, 0.0090317, 0.011936, 0.019617, 0.039991, 0.092774, 0.21627", \
+                        "0.0077967, 0.0089144, 0.011850, 0.019561, 0.039967, 0.092772, 0.21631", \
+                        "0.0076787, 0.0087807, 0.011724, 0.019473, 0.039915, 0.092762, 0.21637", \
+                        "0.0075960, 0.0086978, 0.011605, 0.019332, 0.039818, 0.092750, 0.21653", \
+                        "0.0075374, 0.0086285, 0.011519, 0.019215, 0.039690, 0.092745, 0.21695", \
+                        "0.0075023, 0.0085841, 0.011466, 0.019143, 0.039575, 0.092801, 0.21794", \
+                        "0.0074624, 0.0085429, 0.011422, 0.019083, 0.039500, 0.093018, 0.22012");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0011028, 0.000041795, -0.0028121, -0.010433, -0.030782, -0.085102, -0.23023", \
-                        "0.0010434, -0.000015325, -0.0028723, -0.010478, -0.030822, -0.085183, -0.23027", \
-                        "0.00097592, -0.000088413, -0.0029218, -0.010526, -0.030861, -0.085192, -0.23031", \
-                        "0.00087090, -0.00017801, -0.0029963, -0.010578, -0.030897, -0.085210, -0.23033", \
-                        "0.00073647, -0.00030536, -0.0031050, -0.010656, -0.030942, -0.085245, -0.23035", \
-                        "0.00062347, -0.00042452, -0.0032283, -0.010762, -0.031009, -0.085278, -0.23037", \
-                        "0.00058838, -0.00047192, -0.0033005, -0.010860, -0.031103, -0.085337, -0.23039");
+                    values ("0.00061730, -0.00044760, -0.0032969, -0.010918, -0.031260, -0.085596, -0.23071", \
+                        "0.00056285, -0.00051038, -0.0033486, -0.010963, -0.031307, -0.085666, -0.23076", \
+                        "0.00048628, -0.00056595, -0.0034075, -0.011011, -0.031347, -0.085677, -0.23079", \
+                        "0.00037323, -0.00066968, -0.0034885, -0.011064, -0.031382, -0.085706, -0.23083", \
+                        "0.00024068, -0.00079838, -0.0035940, -0.011141, -0.031429, -0.085728, -0.23083", \
+                        "0.00013373, -0.00091417, -0.0037163, -0.011247, -0.031493, -0.085762, -0.23085", \
+                        "0.00010641, -0.00095346, -0.0037823, -0.011343, -0.031586, -0.085820, -0.23088");
                 }
             }
             timing () {
@@ -329,46 +329,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14272, 0.16951, 0.24002, 0.42615, 0.92085, 2.2404, 5.7632", \
-                        "0.14715, 0.17415, 0.24518, 0.43216, 0.92753, 2.2474, 5.7704", \
-                        "0.16112, 0.18800, 0.25910, 0.44677, 0.94315, 2.2637, 5.7871", \
-                        "0.19622, 0.22281, 0.29341, 0.48090, 0.97810, 2.2997, 5.8237", \
-                        "0.27368, 0.30014, 0.37033, 0.55708, 1.0540, 2.3766, 5.9017", \
-                        "0.43421, 0.46666, 0.54429, 0.73124, 1.2275, 2.5500, 6.0761", \
-                        "0.73833, 0.78632, 0.89455, 1.1239, 1.6286, 2.9512, 6.4776");
+                    values ("0.12792, 0.15488, 0.22558, 0.41179, 0.90653, 2.2260, 5.7489", \
+                        "0.13229, 0.15948, 0.23070, 0.41782, 0.91322, 2.2331, 5.7561", \
+                        "0.14645, 0.17343, 0.24465, 0.43243, 0.92885, 2.2494, 5.7728", \
+                        "0.18179, 0.20842, 0.27908, 0.46660, 0.96381, 2.2855, 5.8094", \
+                        "0.25934, 0.28585, 0.35613, 0.54290, 1.0398, 2.3623, 5.8873", \
+                        "0.41569, 0.44965, 0.52943, 0.71711, 1.2134, 2.5358, 6.0619", \
+                        "0.71006, 0.76143, 0.87452, 1.1083, 1.6146, 2.9370, 6.4634");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025011, 0.029143, 0.039747, 0.067012, 0.13839, 0.32780, 0.83276", \
-                        "0.030773, 0.034874, 0.045455, 0.072720, 0.14410, 0.33349, 0.83843", \
-                        "0.044539, 0.048471, 0.058900, 0.086113, 0.15748, 0.34687, 0.85180", \
-                        "0.069804, 0.075836, 0.089346, 0.11737, 0.18862, 0.37795, 0.88284", \
-                        "0.10832, 0.11807, 0.13986, 0.18281, 0.26092, 0.44993, 0.95459", \
-                        "0.16360, 0.17988, 0.21585, 0.28599, 0.40862, 0.61672, 1.1206", \
-                        "0.23167, 0.25967, 0.32115, 0.43901, 0.64030, 0.96423, 1.5050");
+                    values ("0.022702, 0.026911, 0.037608, 0.064939, 0.13634, 0.32574, 0.83073", \
+                        "0.028491, 0.032659, 0.043325, 0.070648, 0.14205, 0.33146, 0.83639", \
+                        "0.042220, 0.046335, 0.056790, 0.084043, 0.15544, 0.34481, 0.84976", \
+                        "0.066212, 0.072666, 0.086833, 0.11532, 0.18658, 0.37591, 0.88083", \
+                        "0.10250, 0.11297, 0.13585, 0.18000, 0.25888, 0.44791, 0.95261", \
+                        "0.15394, 0.17144, 0.20929, 0.28151, 0.40577, 0.61470, 1.1185", \
+                        "0.21500, 0.24524, 0.31003, 0.43153, 0.63559, 0.96137, 1.5030");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12268, 0.15702, 0.24829, 0.49178, 1.1419, 2.8774, 7.5119", \
-                        "0.12270, 0.15699, 0.24823, 0.49178, 1.1418, 2.8774, 7.5119", \
-                        "0.12267, 0.15700, 0.24838, 0.49185, 1.1418, 2.8774, 7.5119", \
-                        "0.12257, 0.15697, 0.24834, 0.49188, 1.1418, 2.8774, 7.5119", \
-                        "0.12595, 0.15857, 0.24847, 0.49186, 1.1418, 2.8774, 7.5119", \
-                        "0.15845, 0.18754, 0.26664, 0.49490, 1.1419, 2.8774, 7.5120", \
-                        "0.24001, 0.27356, 0.35644, 0.55789, 1.1524, 2.8775, 7.5120");
+                    values ("0.10423, 0.13861, 0.22988, 0.47342, 1.1235, 2.8591, 7.4935", \
+                        "0.10430, 0.13858, 0.23000, 0.47352, 1.1235, 2.8590, 7.4935", \
+                        "0.10427, 0.13863, 0.23000, 0.47342, 1.1235, 2.8591, 7.4936", \
+                        "0.10436, 0.13860, 0.23002, 0.47354, 1.1235, 2.8591, 7.4935", \
+                        "0.10866, 0.14098, 0.22996, 0.47349, 1.1235, 2.8591, 7.4936", \
+                        "0.14155, 0.17213, 0.25068, 0.47727, 1.1236, 2.8591, 7.4935", \
+                        "0.22042, 0.25568, 0.34048, 0.54248, 1.1349, 2.8591, 7.4936");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020804, 0.025684, 0.038651, 0.073286, 0.16614, 0.41462, 1.0785", \
-                        "0.020508, 0.025491, 0.038554, 0.073270, 0.16615, 0.41462, 1.0785", \
-                        "0.022460, 0.026659, 0.038661, 0.073201, 0.16615, 0.41470, 1.0786", \
-                        "0.034329, 0.038582, 0.048015, 0.076595, 0.16615, 0.41464, 1.0786", \
-                        "0.057089, 0.063590, 0.077594, 0.10563, 0.17726, 0.41465, 1.0786", \
-                        "0.10020, 0.11021, 0.13192, 0.17338, 0.24872, 0.43819, 1.0784", \
-                        "0.18414, 0.20053, 0.23435, 0.29804, 0.41009, 0.60244, 1.1199");
+                    values ("0.018165, 0.023071, 0.036058, 0.070700, 0.16356, 0.41200, 1.0757", \
+                        "0.017823, 0.022820, 0.035949, 0.070673, 0.16354, 0.41202, 1.0758", \
+                        "0.020235, 0.024415, 0.036241, 0.070597, 0.16357, 0.41207, 1.0760", \
+                        "0.031814, 0.036286, 0.046172, 0.074285, 0.16355, 0.41206, 1.0758", \
+                        "0.053360, 0.060188, 0.074973, 0.10386, 0.17505, 0.41210, 1.0759", \
+                        "0.094460, 0.10536, 0.12805, 0.17092, 0.24708, 0.43596, 1.0759", \
+                        "0.17436, 0.19171, 0.22854, 0.29428, 0.40750, 0.60073, 1.1177");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_125C_1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0046459;
-            rise_capacitance : 0.0046441;
-            fall_capacitance : 0.0046476;
+            capacitance : 0.0046411;
+            rise_capacitance : 0.0046385;
+            fall_capacitance : 0.0046438;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_125C_1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021704;
-            rise_capacitance : 0.0021652;
-            fall_capacitance : 0.0021757;
+            capacitance : 0.0021398;
+            rise_capacitance : 0.0021334;
+            fall_capacitance : 0.0021463;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -116,7 +116,7 @@ library ("gatelabs__lsiso_1__ss_125C_1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.040585;
+            max_capacitance : 0.041025;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13598, 0.15864, 0.21678, 0.36733, 0.76421, 1.8210, 4.6417", \
-                        "0.14115, 0.16380, 0.22193, 0.37269, 0.76971, 1.8266, 4.6473", \
-                        "0.15241, 0.17499, 0.23324, 0.38456, 0.78221, 1.8394, 4.6603", \
-                        "0.17629, 0.19879, 0.25698, 0.40881, 0.80740, 1.8653, 4.6865", \
-                        "0.21930, 0.24165, 0.29954, 0.45126, 0.85056, 1.9094, 4.7312", \
-                        "0.29421, 0.31658, 0.37427, 0.52575, 0.92506, 1.9848, 4.8075", \
-                        "0.43539, 0.45798, 0.51526, 0.66553, 1.0643, 2.1244, 4.9480");
+                    values ("0.11921, 0.14215, 0.20038, 0.35087, 0.74755, 1.8042, 4.6249", \
+                        "0.12434, 0.14725, 0.20554, 0.35622, 0.75304, 1.8098, 4.6305", \
+                        "0.13572, 0.15846, 0.21693, 0.36817, 0.76559, 1.8227, 4.6435", \
+                        "0.15953, 0.18223, 0.24056, 0.39224, 0.79053, 1.8482, 4.6693", \
+                        "0.20181, 0.22443, 0.28259, 0.43413, 0.83303, 1.8916, 4.7132", \
+                        "0.27532, 0.29806, 0.35606, 0.50745, 0.90640, 1.9657, 4.7881", \
+                        "0.41379, 0.43710, 0.49505, 0.64533, 1.0438, 2.1034, 4.9267");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.39848, 0.40943, 0.43347, 0.48184, 0.57955, 0.80128, 1.3721", \
-                        "0.39756, 0.40858, 0.43258, 0.48095, 0.57869, 0.80053, 1.3713", \
-                        "0.40483, 0.41576, 0.43977, 0.48810, 0.58583, 0.80770, 1.3785", \
-                        "0.43340, 0.44428, 0.46823, 0.51649, 0.61422, 0.83607, 1.4069", \
-                        "0.50079, 0.51170, 0.53558, 0.58383, 0.68156, 0.90341, 1.4742", \
-                        "0.61492, 0.62579, 0.64967, 0.69791, 0.79559, 1.0175, 1.5884", \
-                        "0.79190, 0.80281, 0.82680, 0.87531, 0.97357, 1.1966, 1.7682");
+                    values ("0.38058, 0.39203, 0.41667, 0.46505, 0.56199, 0.78282, 1.3533", \
+                        "0.37953, 0.39109, 0.41567, 0.46407, 0.56105, 0.78193, 1.3525", \
+                        "0.38685, 0.39835, 0.42292, 0.47127, 0.56825, 0.78917, 1.3597", \
+                        "0.41553, 0.42698, 0.45145, 0.49977, 0.59673, 0.81764, 1.3882", \
+                        "0.48298, 0.49443, 0.51889, 0.56716, 0.66414, 0.88506, 1.4557", \
+                        "0.59710, 0.60855, 0.63295, 0.68125, 0.77818, 0.99909, 1.5697", \
+                        "0.77386, 0.78541, 0.80996, 0.85851, 0.95600, 1.1780, 1.7494");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10825, 0.13625, 0.21149, 0.41319, 0.95227, 2.3926, 6.2387", \
-                        "0.10827, 0.13632, 0.21145, 0.41307, 0.95232, 2.3926, 6.2387", \
-                        "0.10833, 0.13641, 0.21154, 0.41319, 0.95232, 2.3927, 6.2388", \
-                        "0.10828, 0.13647, 0.21174, 0.41313, 0.95233, 2.3926, 6.2387", \
-                        "0.10960, 0.13735, 0.21211, 0.41318, 0.95238, 2.3927, 6.2387", \
-                        "0.11301, 0.14004, 0.21392, 0.41404, 0.95259, 2.3926, 6.2388", \
-                        "0.12339, 0.14747, 0.21706, 0.41523, 0.95347, 2.3928, 6.2387");
+                    values ("0.093379, 0.12154, 0.19678, 0.39814, 0.93712, 2.3774, 6.2235", \
+                        "0.093301, 0.12154, 0.19661, 0.39815, 0.93715, 2.3774, 6.2235", \
+                        "0.093378, 0.12161, 0.19686, 0.39815, 0.93708, 2.3775, 6.2236", \
+                        "0.093402, 0.12160, 0.19671, 0.39806, 0.93705, 2.3774, 6.2235", \
+                        "0.095065, 0.12282, 0.19749, 0.39808, 0.93715, 2.3775, 6.2236", \
+                        "0.098592, 0.12558, 0.19894, 0.39899, 0.93735, 2.3775, 6.2236", \
+                        "0.11076, 0.13415, 0.20293, 0.40001, 0.93827, 2.3778, 6.2236");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058545, 0.065401, 0.081893, 0.12139, 0.22017, 0.49098, 1.2473", \
-                        "0.058451, 0.065350, 0.081932, 0.12144, 0.22015, 0.49093, 1.2472", \
-                        "0.058589, 0.065405, 0.081897, 0.12151, 0.22018, 0.49090, 1.2471", \
-                        "0.058635, 0.065455, 0.081968, 0.12154, 0.22025, 0.49085, 1.2471", \
-                        "0.058600, 0.065308, 0.081947, 0.12149, 0.22024, 0.49089, 1.2473", \
-                        "0.058703, 0.065545, 0.082078, 0.12163, 0.22021, 0.49107, 1.2472", \
-                        "0.058965, 0.065950, 0.082520, 0.12226, 0.22145, 0.49302, 1.2480");
+                    values ("0.051736, 0.058833, 0.075574, 0.11510, 0.21365, 0.48484, 1.2421", \
+                        "0.051664, 0.058727, 0.075602, 0.11516, 0.21365, 0.48484, 1.2417", \
+                        "0.051721, 0.058833, 0.075619, 0.11515, 0.21368, 0.48506, 1.2419", \
+                        "0.051683, 0.058738, 0.075592, 0.11521, 0.21372, 0.48506, 1.2418", \
+                        "0.051683, 0.058764, 0.075678, 0.11518, 0.21368, 0.48508, 1.2417", \
+                        "0.051902, 0.058984, 0.075760, 0.11529, 0.21375, 0.48506, 1.2417", \
+                        "0.052125, 0.059283, 0.076227, 0.11598, 0.21486, 0.48686, 1.2426");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022886, 0.024070, 0.027053, 0.034775, 0.055212, 0.10886, 0.24358", \
-                        "0.022813, 0.023954, 0.026947, 0.034701, 0.055129, 0.10878, 0.24352", \
-                        "0.022705, 0.023855, 0.026828, 0.034607, 0.055082, 0.10876, 0.24355", \
-                        "0.022809, 0.023945, 0.026932, 0.034725, 0.055247, 0.10898, 0.24388", \
-                        "0.024015, 0.025139, 0.028108, 0.035912, 0.056461, 0.11031, 0.24557", \
-                        "0.027560, 0.028671, 0.031601, 0.039367, 0.059922, 0.11396, 0.25005", \
-                        "0.036293, 0.037356, 0.040225, 0.047917, 0.068435, 0.12272, 0.26059");
+                    values ("0.021640, 0.022775, 0.025764, 0.033481, 0.053938, 0.10754, 0.24244", \
+                        "0.021527, 0.022685, 0.025657, 0.033391, 0.053817, 0.10751, 0.24238", \
+                        "0.021431, 0.022576, 0.025544, 0.033310, 0.053787, 0.10748, 0.24241", \
+                        "0.021554, 0.022685, 0.025652, 0.033439, 0.053956, 0.10771, 0.24278", \
+                        "0.022763, 0.023877, 0.026832, 0.034622, 0.055149, 0.10902, 0.24441", \
+                        "0.026277, 0.027380, 0.030299, 0.038048, 0.058582, 0.11262, 0.24885", \
+                        "0.034959, 0.036010, 0.038875, 0.046553, 0.067051, 0.12132, 0.25931");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037654, 0.036685, 0.034055, 0.026745, 0.0065741, -0.047724, -0.19279", \
-                        "0.036705, 0.035745, 0.033111, 0.025788, 0.0056185, -0.048674, -0.19378", \
-                        "0.035749, 0.034782, 0.032129, 0.024808, 0.0046335, -0.049628, -0.19471", \
-                        "0.035057, 0.034077, 0.031436, 0.024072, 0.0039034, -0.050370, -0.19548", \
-                        "0.034947, 0.033974, 0.031319, 0.023956, 0.0037865, -0.050470, -0.19560", \
-                        "0.035499, 0.034523, 0.031854, 0.024487, 0.0043221, -0.049937, -0.19504", \
-                        "0.037184, 0.036204, 0.033529, 0.026162, 0.0060041, -0.048261, -0.19336");
+                    values ("0.036317, 0.035353, 0.032726, 0.025405, 0.0052188, -0.049090, -0.19421", \
+                        "0.035361, 0.034398, 0.031764, 0.024424, 0.0042524, -0.050015, -0.19516", \
+                        "0.034404, 0.033444, 0.030800, 0.023448, 0.0032693, -0.051001, -0.19613", \
+                        "0.033710, 0.032751, 0.030087, 0.022724, 0.0025548, -0.051733, -0.19685", \
+                        "0.033624, 0.032650, 0.029988, 0.022620, 0.0024393, -0.051826, -0.19695", \
+                        "0.034174, 0.033192, 0.030523, 0.023150, 0.0029703, -0.051293, -0.19639", \
+                        "0.035857, 0.034872, 0.032199, 0.024823, 0.0046537, -0.049616, -0.19472");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13598, 0.15864, 0.21678, 0.36733, 0.76421, 1.8210, 4.6417", \
-                        "0.14115, 0.16380, 0.22193, 0.37269, 0.76971, 1.8266, 4.6473", \
-                        "0.15241, 0.17499, 0.23324, 0.38456, 0.78221, 1.8394, 4.6603", \
-                        "0.17629, 0.19879, 0.25698, 0.40881, 0.80740, 1.8653, 4.6865", \
-                        "0.21930, 0.24165, 0.29954, 0.45126, 0.85056, 1.9094, 4.7312", \
-                        "0.29421, 0.31658, 0.37427, 0.52575, 0.92506, 1.9848, 4.8075", \
-                        "0.43539, 0.45798, 0.51526, 0.66553, 1.0643, 2.1244, 4.9480");
+                    values ("0.11921, 0.14215, 0.20038, 0.35087, 0.74755, 1.8042, 4.6249", \
+                        "0.12434, 0.14725, 0.20554, 0.35622, 0.75304, 1.8098, 4.6305", \
+                        "0.13572, 0.15846, 0.21693, 0.36817, 0.76559, 1.8227, 4.6435", \
+                        "0.15953, 0.18223, 0.24056, 0.39224, 0.79053, 1.8482, 4.6693", \
+                        "0.20181, 0.22443, 0.28259, 0.43413, 0.83303, 1.8916, 4.7132", \
+                        "0.27532, 0.29806, 0.35606, 0.50745, 0.90640, 1.9657, 4.7881", \
+                        "0.41379, 0.43710, 0.49505, 0.64533, 1.0438, 2.1034, 4.9267");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.39848, 0.40943, 0.43347, 0.48184, 0.57955, 0.80128, 1.3721", \
-                        "0.39756, 0.40858, 0.43258, 0.48095, 0.57869, 0.80053, 1.3713", \
-                        "0.40483, 0.41576, 0.43977, 0.48810, 0.58583, 0.80770, 1.3785", \
-                        "0.43340, 0.44428, 0.46823, 0.51649, 0.61422, 0.83607, 1.4069", \
-                        "0.50079, 0.51170, 0.53558, 0.58383, 0.68156, 0.90341, 1.4742", \
-                        "0.61492, 0.62579, 0.64967, 0.69791, 0.79559, 1.0175, 1.5884", \
-                        "0.79190, 0.80281, 0.82680, 0.87531, 0.97357, 1.1966, 1.7682");
+                    values ("0.38058, 0.39203, 0.41667, 0.46505, 0.56199, 0.78282, 1.3533", \
+                        "0.37953, 0.39109, 0.41567, 0.46407, 0.56105, 0.78193, 1.3525", \
+                        "0.38685, 0.39835, 0.42292, 0.47127, 0.56825, 0.78917, 1.3597", \
+                        "0.41553, 0.42698, 0.45145, 0.49977, 0.59673, 0.81764, 1.3882", \
+                        "0.48298, 0.49443, 0.51889, 0.56716, 0.66414, 0.88506, 1.4557", \
+                        "0.59710, 0.60855, 0.63295, 0.68125, 0.77818, 0.99909, 1.5697", \
+                        "0.77386, 0.78541, 0.80996, 0.85851, 0.95600, 1.1780, 1.7494");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10825, 0.13625, 0.21149, 0.41319, 0.95227, 2.3926, 6.2387", \
-                        "0.10827, 0.13632, 0.21145, 0.41307, 0.95232, 2.3926, 6.2387", \
-                        "0.10833, 0.13641, 0.21154, 0.41319, 0.95232, 2.3927, 6.2388", \
-                        "0.10828, 0.13647, 0.21174, 0.41313, 0.95233, 2.3926, 6.2387", \
-                        "0.10960, 0.13735, 0.21211, 0.41318, 0.95238, 2.3927, 6.2387", \
-                        "0.11301, 0.14004, 0.21392, 0.41404, 0.95259, 2.3926, 6.2388", \
-                        "0.12339, 0.14747, 0.21706, 0.41523, 0.95347, 2.3928, 6.2387");
+                    values ("0.093379, 0.12154, 0.19678, 0.39814, 0.93712, 2.3774, 6.2235", \
+                        "0.093301, 0.12154, 0.19661, 0.39815, 0.93715, 2.3774, 6.2235", \
+                        "0.093378, 0.12161, 0.19686, 0.39815, 0.93708, 2.3775, 6.2236", \
+                        "0.093402, 0.12160, 0.19671, 0.39806, 0.93705, 2.3774, 6.2235", \
+                        "0.095065, 0.12282, 0.19749, 0.39808, 0.93715, 2.3775, 6.2236", \
+                        "0.098592, 0.12558, 0.19894, 0.39899, 0.93735, 2.3775, 6.2236", \
+                        "0.11076, 0.13415, 0.20293, 0.40001, 0.93827, 2.3778, 6.2236");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058545, 0.065401, 0.081893, 0.12139, 0.22017, 0.49098, 1.2473", \
-                        "0.058451, 0.065350, 0.081932, 0.12144, 0.22015, 0.49093, 1.2472", \
-                        "0.058589, 0.065405, 0.081897, 0.12151, 0.22018, 0.49090, 1.2471", \
-                        "0.058635, 0.065455, 0.081968, 0.12154, 0.22025, 0.49085, 1.2471", \
-                        "0.058600, 0.065308, 0.081947, 0.12149, 0.22024, 0.49089, 1.2473", \
-                        "0.058703, 0.065545, 0.082078, 0.12163, 0.22021, 0.49107, 1.2472", \
-                        "0.058965, 0.065950, 0.082520, 0.12226, 0.22145, 0.49302, 1.2480");
+                    values ("0.051736, 0.058833, 0.075574, 0.11510, 0.21365, 0.48484, 1.2421", \
+                        "0.051664, 0.058727, 0.075602, 0.11516, 0.21365, 0.48484, 1.2417", \
+                        "0.051721, 0.058833, 0.075619, 0.11515, 0.21368, 0.48506, 1.2419", \
+                        "0.051683, 0.058738, 0.075592, 0.11521, 0.21372, 0.48506, 1.2418", \
+                        "0.051683, 0.058764, 0.075678, 0.11518, 0.21368, 0.48508, 1.2417", \
+                        "0.051902, 0.058984, 0.075760, 0.11529, 0.21375, 0.48506, 1.2417", \
+                        "0.052125, 0.059283, 0.076227, 0.11598, 0.21486, 0.48686, 1.2426");
                 }
             }
             timing () {
@@ -253,46 +253,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12000, 0.14146, 0.19787, 0.34687, 0.74295, 1.7994, 4.6200", \
-                        "0.12408, 0.14572, 0.20266, 0.35231, 0.74888, 1.8056, 4.6263", \
-                        "0.13605, 0.15767, 0.21471, 0.36505, 0.76244, 1.8197, 4.6406", \
-                        "0.16389, 0.18526, 0.24202, 0.39237, 0.79054, 1.8487, 4.6701", \
-                        "0.22277, 0.24551, 0.30218, 0.45196, 0.85016, 1.9092, 4.7315", \
-                        "0.32257, 0.35390, 0.42707, 0.58859, 0.98668, 2.0460, 4.8693", \
-                        "0.47986, 0.52892, 0.63784, 0.85893, 1.3022, 2.3624, 5.1865");
+                    values ("0.10809, 0.12979, 0.18630, 0.33537, 0.73148, 1.7879, 4.6085", \
+                        "0.11210, 0.13400, 0.19105, 0.34081, 0.73743, 1.7942, 4.6148", \
+                        "0.12430, 0.14595, 0.20311, 0.35357, 0.75100, 1.8083, 4.6292", \
+                        "0.15225, 0.17379, 0.23055, 0.38090, 0.77910, 1.8372, 4.6586", \
+                        "0.20964, 0.23357, 0.29074, 0.44059, 0.83875, 1.8978, 4.7200", \
+                        "0.30450, 0.33760, 0.41326, 0.57724, 0.97534, 2.0346, 4.8579", \
+                        "0.45069, 0.50360, 0.61791, 0.84422, 1.2909, 2.3511, 5.1751");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029049, 0.033733, 0.045756, 0.076617, 0.15731, 0.37117, 0.94126", \
-                        "0.034334, 0.039011, 0.051034, 0.081915, 0.16260, 0.37651, 0.94660", \
-                        "0.047094, 0.051629, 0.063559, 0.094442, 0.17516, 0.38905, 0.95914", \
-                        "0.071422, 0.077909, 0.092481, 0.12374, 0.20441, 0.41830, 0.98828", \
-                        "0.10597, 0.11635, 0.13959, 0.18606, 0.27235, 0.48597, 1.0558", \
-                        "0.15029, 0.16697, 0.20467, 0.27954, 0.41248, 0.64292, 1.2121", \
-                        "0.19424, 0.22141, 0.28298, 0.40510, 0.61998, 0.97215, 1.5740");
+                    values ("0.026441, 0.031224, 0.043348, 0.074287, 0.15500, 0.36893, 0.93901", \
+                        "0.031741, 0.036503, 0.048629, 0.079579, 0.16031, 0.37424, 0.94431", \
+                        "0.044631, 0.049183, 0.061160, 0.092107, 0.17285, 0.38677, 0.95688", \
+                        "0.067582, 0.074497, 0.089800, 0.12142, 0.20209, 0.41601, 0.98596", \
+                        "0.099923, 0.11096, 0.13530, 0.18297, 0.27006, 0.48374, 1.0535", \
+                        "0.14056, 0.15836, 0.19776, 0.27469, 0.40939, 0.64062, 1.2098", \
+                        "0.17839, 0.20749, 0.27185, 0.39738, 0.61502, 0.96909, 1.5717");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10648, 0.13493, 0.21072, 0.41290, 0.95232, 2.3927, 6.2388", \
-                        "0.10636, 0.13492, 0.21063, 0.41284, 0.95228, 2.3926, 6.2388", \
-                        "0.10648, 0.13496, 0.21080, 0.41290, 0.95232, 2.3927, 6.2387", \
-                        "0.10657, 0.13493, 0.21087, 0.41292, 0.95226, 2.3926, 6.2387", \
-                        "0.11887, 0.14407, 0.21453, 0.41284, 0.95232, 2.3927, 6.2388", \
-                        "0.16647, 0.19238, 0.25662, 0.43226, 0.95235, 2.3927, 6.2388", \
-                        "0.26931, 0.29978, 0.37346, 0.54783, 1.0042, 2.3928, 6.2388");
+                    values ("0.091012, 0.11968, 0.19560, 0.39755, 0.93703, 2.3774, 6.2235", \
+                        "0.091084, 0.11966, 0.19553, 0.39757, 0.93707, 2.3774, 6.2235", \
+                        "0.091147, 0.11950, 0.19558, 0.39769, 0.93711, 2.3774, 6.2235", \
+                        "0.091396, 0.11974, 0.19546, 0.39771, 0.93712, 2.3774, 6.2235", \
+                        "0.10549, 0.13013, 0.20005, 0.39772, 0.93714, 2.3774, 6.2236", \
+                        "0.15210, 0.17851, 0.24431, 0.41828, 0.93710, 2.3775, 6.2236", \
+                        "0.25194, 0.28401, 0.35957, 0.53534, 0.99031, 2.3775, 6.2236");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025487, 0.031138, 0.046082, 0.086029, 0.19307, 0.47931, 1.2434", \
-                        "0.025217, 0.030962, 0.045961, 0.086010, 0.19299, 0.47931, 1.2432", \
-                        "0.026732, 0.031764, 0.045970, 0.085992, 0.19304, 0.47924, 1.2430", \
-                        "0.039421, 0.044098, 0.055147, 0.089070, 0.19302, 0.47912, 1.2434", \
-                        "0.065210, 0.071944, 0.087202, 0.11854, 0.20276, 0.47934, 1.2434", \
-                        "0.11181, 0.12267, 0.14609, 0.19188, 0.27662, 0.50069, 1.2434", \
-                        "0.19810, 0.21549, 0.25252, 0.32357, 0.44870, 0.66748, 1.2805");
+                    values ("0.022489, 0.028082, 0.043118, 0.083058, 0.19011, 0.47632, 1.2405", \
+                        "0.022120, 0.027900, 0.042986, 0.083046, 0.19007, 0.47611, 1.2405", \
+                        "0.024061, 0.029058, 0.043059, 0.082984, 0.19006, 0.47634, 1.2401", \
+                        "0.036806, 0.041711, 0.052882, 0.086318, 0.19005, 0.47626, 1.2405", \
+                        "0.061059, 0.068411, 0.084474, 0.11655, 0.20067, 0.47631, 1.2405", \
+                        "0.10551, 0.11716, 0.14182, 0.18880, 0.27475, 0.49824, 1.2405", \
+                        "0.18697, 0.20643, 0.24598, 0.31887, 0.44571, 0.66565, 1.2778");
                 }
             }
             internal_power () {
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0090950, 0.010191, 0.013103, 0.020764, 0.041143, 0.094775, 0.22956", \
-                        "0.0089899, 0.010081, 0.013015, 0.020714, 0.041119, 0.094770, 0.22958", \
-                        "0.0088356, 0.0099429, 0.012893, 0.020620, 0.041056, 0.094780, 0.22962", \
-                        "0.0087246, 0.0098255, 0.012748, 0.020480, 0.040977, 0.094734, 0.22972", \
-                        "0.0086548, 0.0097408, 0.012640, 0.020349, 0.040844, 0.094703, 0.22998", \
-                        "0.0086173, 0.0097008, 0.012582, 0.020262, 0.040712, 0.094673, 0.23059", \
-                        "0.0087753, 0.0098310, 0.012670, 0.020289, 0.040672, 0.094745, 0.23188");
+                    values ("0.0084220, 0.0095135, 0.012425, 0.020099, 0.040478, 0.094145, 0.22906", \
+                        "0.0082748, 0.0094011, 0.012337, 0.020054, 0.040465, 0.094140, 0.22907", \
+                        "0.0081624, 0.0092817, 0.012208, 0.019954, 0.040417, 0.094148, 0.22911", \
+                        "0.0080554, 0.0091535, 0.012084, 0.019815, 0.040313, 0.094097, 0.22922", \
+                        "0.0079875, 0.0090777, 0.011977, 0.019689, 0.040178, 0.094066, 0.22947", \
+                        "0.0079539, 0.0090374, 0.011925, 0.019603, 0.040053, 0.094038, 0.23007", \
+                        "0.0081266, 0.0091788, 0.012012, 0.019631, 0.040014, 0.094106, 0.23135");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0013235, 0.00025127, -0.0025996, -0.010220, -0.030565, -0.084892, -0.23003", \
-                        "0.0012488, 0.00017720, -0.0026677, -0.010283, -0.030620, -0.084952, -0.23008", \
-                        "0.0011446, 0.000085011, -0.0027446, -0.010339, -0.030666, -0.084995, -0.23016", \
-                        "0.0010078, -0.000033133, -0.0028417, -0.010404, -0.030710, -0.085026, -0.23015", \
-                        "0.00089912, -0.00014594, -0.0029488, -0.010488, -0.030759, -0.085057, -0.23014", \
-                        "0.00095842, -0.00010833, -0.0029476, -0.010525, -0.030795, -0.085072, -0.23016", \
-                        "0.0015004, 0.00039210, -0.0025365, -0.010256, -0.030667, -0.085014, -0.23013");
+                    values ("0.00083000, -0.00023872, -0.0030904, -0.010702, -0.031047, -0.085377, -0.23050", \
+                        "0.00075304, -0.00030676, -0.0031505, -0.010762, -0.031102, -0.085434, -0.23059", \
+                        "0.00064417, -0.00040209, -0.0032342, -0.010821, -0.031149, -0.085477, -0.23064", \
+                        "0.00051458, -0.00052659, -0.0033299, -0.010886, -0.031192, -0.085505, -0.23062", \
+                        "0.00041032, -0.00063371, -0.0034306, -0.010973, -0.031240, -0.085530, -0.23063", \
+                        "0.00048651, -0.00058230, -0.0034270, -0.011004, -0.031278, -0.085553, -0.23064", \
+                        "0.0010511, -0.000060829, -0.0029977, -0.010727, -0.031145, -0.085493, -0.23061");
                 }
             }
             timing () {
@@ -329,46 +329,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12000, 0.14146, 0.19787, 0.34687, 0.74295, 1.7994, 4.6200", \
-                        "0.12408, 0.14572, 0.20266, 0.35231, 0.74888, 1.8056, 4.6263", \
-                        "0.13605, 0.15767, 0.21471, 0.36505, 0.76244, 1.8197, 4.6406", \
-                        "0.16389, 0.18526, 0.24202, 0.39237, 0.79054, 1.8487, 4.6701", \
-                        "0.22277, 0.24551, 0.30218, 0.45196, 0.85016, 1.9092, 4.7315", \
-                        "0.32257, 0.35390, 0.42707, 0.58859, 0.98668, 2.0460, 4.8693", \
-                        "0.47986, 0.52892, 0.63784, 0.85893, 1.3022, 2.3624, 5.1865");
+                    values ("0.10809, 0.12979, 0.18630, 0.33537, 0.73148, 1.7879, 4.6085", \
+                        "0.11210, 0.13400, 0.19105, 0.34081, 0.73743, 1.7942, 4.6148", \
+                        "0.12430, 0.14595, 0.20311, 0.35357, 0.75100, 1.8083, 4.6292", \
+                        "0.15225, 0.17379, 0.23055, 0.38090, 0.77910, 1.8372, 4.6586", \
+                        "0.20964, 0.23357, 0.29074, 0.44059, 0.83875, 1.8978, 4.7200", \
+                        "0.30450, 0.33760, 0.41326, 0.57724, 0.97534, 2.0346, 4.8579", \
+                        "0.45069, 0.50360, 0.61791, 0.84422, 1.2909, 2.3511, 5.1751");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029049, 0.033733, 0.045756, 0.076617, 0.15731, 0.37117, 0.94126", \
-                        "0.034334, 0.039011, 0.051034, 0.081915, 0.16260, 0.37651, 0.94660", \
-                        "0.047094, 0.051629, 0.063559, 0.094442, 0.17516, 0.38905, 0.95914", \
-                        "0.071422, 0.077909, 0.092481, 0.12374, 0.20441, 0.41830, 0.98828", \
-                        "0.10597, 0.11635, 0.13959, 0.18606, 0.27235, 0.48597, 1.0558", \
-                        "0.15029, 0.16697, 0.20467, 0.27954, 0.41248, 0.64292, 1.2121", \
-                        "0.19424, 0.22141, 0.28298, 0.40510, 0.61998, 0.97215, 1.5740");
+                    values ("0.026441, 0.031224, 0.043348, 0.074287, 0.15500, 0.36893, 0.93901", \
+                        "0.031741, 0.036503, 0.048629, 0.079579, 0.16031, 0.37424, 0.94431", \
+                        "0.044631, 0.049183, 0.061160, 0.092107, 0.17285, 0.38677, 0.95688", \
+                        "0.067582, 0.074497, 0.089800, 0.12142, 0.20209, 0.41601, 0.98596", \
+                        "0.099923, 0.11096, 0.13530, 0.18297, 0.27006, 0.48374, 1.0535", \
+                        "0.14056, 0.15836, 0.19776, 0.27469, 0.40939, 0.64062, 1.2098", \
+                        "0.17839, 0.20749, 0.27185, 0.39738, 0.61502, 0.96909, 1.5717");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10648, 0.13493, 0.21072, 0.41290, 0.95232, 2.3927, 6.2388", \
-                        "0.10636, 0.13492, 0.21063, 0.41284, 0.95228, 2.3926, 6.2388", \
-                        "0.10648, 0.13496, 0.21080, 0.41290, 0.95232, 2.3927, 6.2387", \
-                        "0.10657, 0.13493, 0.21087, 0.41292, 0.95226, 2.3926, 6.2387", \
-                        "0.11887, 0.14407, 0.21453, 0.41284, 0.95232, 2.3927, 6.2388", \
-                        "0.16647, 0.19238, 0.25662, 0.43226, 0.95235, 2.3927, 6.2388", \
-                        "0.26931, 0.29978, 0.37346, 0.54783, 1.0042, 2.3928, 6.2388");
+                    values ("0.091012, 0.11968, 0.19560, 0.39755, 0.93703, 2.3774, 6.2235", \
+                        "0.091084, 0.11966, 0.19553, 0.39757, 0.93707, 2.3774, 6.2235", \
+                        "0.091147, 0.11950, 0.19558, 0.39769, 0.93711, 2.3774, 6.2235", \
+                        "0.091396, 0.11974, 0.19546, 0.39771, 0.93712, 2.3774, 6.2235", \
+                        "0.10549, 0.13013, 0.20005, 0.39772, 0.93714, 2.3774, 6.2236", \
+                        "0.15210, 0.17851, 0.24431, 0.41828, 0.93710, 2.3775, 6.2236", \
+                        "0.25194, 0.28401, 0.35957, 0.53534, 0.99031, 2.3775, 6.2236");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025487, 0.031138, 0.046082, 0.086029, 0.19307, 0.47931, 1.2434", \
-                        "0.025217, 0.030962, 0.045961, 0.086010, 0.19299, 0.47931, 1.2432", \
-                        "0.026732, 0.031764, 0.045970, 0.085992, 0.19304, 0.47924, 1.2430", \
-                        "0.039421, 0.044098, 0.055147, 0.089070, 0.19302, 0.47912, 1.2434", \
-                        "0.065210, 0.071944, 0.087202, 0.11854, 0.20276, 0.47934, 1.2434", \
-                        "0.11181, 0.12267, 0.14609, 0.19188, 0.27662, 0.50069, 1.2434", \
-                        "0.19810, 0.21549, 0.25252, 0.32357, 0.44870, 0.66748, 1.2805");
+                    values ("0.022489, 0.028082, 0.043118, 0.083058, 0.19011, 0.47632, 1.2405", \
+                        "0.022120, 0.027900, 0.042986, 0.083046, 0.19007, 0.47611, 1.2405", \
+                        "0.024061, 0.029058, 0.043059, 0.082984, 0.19006, 0.47634, 1.2401", \
+                        "0.036806, 0.041711, 0.052882, 0.086318, 0.19005, 0.47626, 1.2405", \
+                        "0.061059, 0.068411, 0.084474, 0.11655, 0.20067, 0.47631, 1.2405", \
+                        "0.10551, 0.11716, 0.14182, 0.18880, 0.27475, 0.49824, 1.2405", \
+                        "0.18697, 0.20643, 0.24598, 0.31887, 0.44571, 0.66565, 1.2778");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0044471;
-            rise_capacitance : 0.0044446;
-            fall_capacitance : 0.0044496;
+            capacitance : 0.0044507;
+            rise_capacitance : 0.0044493;
+            fall_capacitance : 0.0044521;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0020238;
-            rise_capacitance : 0.0020188;
-            fall_capacitance : 0.0020288;
+            capacitance : 0.0019955;
+            rise_capacitance : 0.0019880;
+            fall_capacitance : 0.0020030;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -116,7 +116,7 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.028210;
+            max_capacitance : 0.028659;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18007, 0.21369, 0.30119, 0.52947, 1.1329, 2.7404, 7.0316", \
-                        "0.18519, 0.21871, 0.30628, 0.53500, 1.1388, 2.7465, 7.0377", \
-                        "0.19667, 0.23007, 0.31776, 0.54725, 1.1521, 2.7604, 7.0518", \
-                        "0.22308, 0.25627, 0.34371, 0.57357, 1.1796, 2.7890, 7.0809", \
-                        "0.27378, 0.30673, 0.39375, 0.62334, 1.2300, 2.8408, 7.1336", \
-                        "0.37088, 0.40369, 0.49045, 0.71953, 1.3261, 2.9378, 7.2319", \
-                        "0.57099, 0.60352, 0.68978, 0.91832, 1.5244, 3.1363, 7.4317");
+                    values ("0.15587, 0.18963, 0.27719, 0.50529, 1.1084, 2.7158, 7.0069", \
+                        "0.16103, 0.19467, 0.28230, 0.51084, 1.1143, 2.7219, 7.0130", \
+                        "0.17288, 0.20636, 0.29404, 0.52329, 1.1278, 2.7359, 7.0272", \
+                        "0.19926, 0.23253, 0.31999, 0.54951, 1.1551, 2.7641, 7.0559", \
+                        "0.24960, 0.28261, 0.36960, 0.59887, 1.2050, 2.8152, 7.1078", \
+                        "0.34544, 0.37832, 0.46514, 0.69399, 1.3000, 2.9111, 7.2048", \
+                        "0.54366, 0.57639, 0.66277, 0.89110, 1.4967, 3.1079, 7.4027");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.46794, 0.47782, 0.49911, 0.54086, 0.62290, 0.80329, 1.2612", \
-                        "0.46736, 0.47723, 0.49852, 0.54029, 0.62233, 0.80273, 1.2607", \
-                        "0.47807, 0.48791, 0.50916, 0.55087, 0.63290, 0.81334, 1.2713", \
-                        "0.51499, 0.52478, 0.54594, 0.58763, 0.66964, 0.85009, 1.3081", \
-                        "0.60865, 0.61846, 0.63959, 0.68126, 0.76324, 0.94371, 1.4016", \
-                        "0.82010, 0.82989, 0.85101, 0.89265, 0.97458, 1.1550, 1.6128", \
-                        "1.2355, 1.2454, 1.2666, 1.3083, 1.3904, 1.5707, 2.0284");
+                    values ("0.44759, 0.45800, 0.47985, 0.52168, 0.60304, 0.78251, 1.2401", \
+                        "0.44697, 0.45739, 0.47924, 0.52107, 0.60242, 0.78191, 1.2395", \
+                        "0.45777, 0.46819, 0.48995, 0.53174, 0.61310, 0.79260, 1.2502", \
+                        "0.49474, 0.50515, 0.52685, 0.56859, 0.64994, 0.82944, 1.2871", \
+                        "0.58849, 0.59884, 0.62054, 0.66225, 0.74358, 0.92312, 1.3807", \
+                        "0.79994, 0.81032, 0.83202, 0.87367, 0.95498, 1.1345, 1.5920", \
+                        "1.2152, 1.2256, 1.2474, 1.2893, 1.3707, 1.5501, 2.0076");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14314, 0.18392, 0.29307, 0.58460, 1.3630, 3.4416, 8.9918", \
-                        "0.14314, 0.18391, 0.29311, 0.58470, 1.3630, 3.4415, 8.9918", \
-                        "0.14313, 0.18371, 0.29311, 0.58470, 1.3630, 3.4415, 8.9918", \
-                        "0.14322, 0.18398, 0.29304, 0.58468, 1.3630, 3.4416, 8.9918", \
-                        "0.14360, 0.18421, 0.29315, 0.58461, 1.3631, 3.4416, 8.9918", \
-                        "0.14483, 0.18529, 0.29385, 0.58507, 1.3631, 3.4416, 8.9918", \
-                        "0.14677, 0.18663, 0.29452, 0.58605, 1.3636, 3.4416, 8.9918");
+                    values ("0.12172, 0.16220, 0.27155, 0.56285, 1.3411, 3.4196, 8.9699", \
+                        "0.12179, 0.16249, 0.27153, 0.56290, 1.3411, 3.4196, 8.9698", \
+                        "0.12150, 0.16246, 0.27144, 0.56289, 1.3411, 3.4196, 8.9698", \
+                        "0.12184, 0.16256, 0.27158, 0.56292, 1.3411, 3.4196, 8.9699", \
+                        "0.12243, 0.16287, 0.27139, 0.56291, 1.3411, 3.4196, 8.9698", \
+                        "0.12343, 0.16373, 0.27240, 0.56338, 1.3411, 3.4196, 8.9699", \
+                        "0.12605, 0.16543, 0.27302, 0.56427, 1.3416, 3.4197, 8.9699");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.055385, 0.060795, 0.074295, 0.10554, 0.18142, 0.38797, 0.97225", \
-                        "0.055377, 0.061012, 0.074238, 0.10559, 0.18138, 0.38797, 0.97225", \
-                        "0.055182, 0.060937, 0.074361, 0.10561, 0.18143, 0.38797, 0.97222", \
-                        "0.055366, 0.060864, 0.074317, 0.10561, 0.18143, 0.38797, 0.97222", \
-                        "0.055189, 0.061024, 0.074402, 0.10565, 0.18146, 0.38800, 0.97230", \
-                        "0.055337, 0.060918, 0.074412, 0.10562, 0.18146, 0.38797, 0.97229", \
-                        "0.055871, 0.061394, 0.074821, 0.10589, 0.18159, 0.38803, 0.97233");
+                    values ("0.048714, 0.054607, 0.068114, 0.099469, 0.17527, 0.38231, 0.96761", \
+                        "0.048787, 0.054530, 0.068222, 0.099526, 0.17528, 0.38233, 0.96758", \
+                        "0.048612, 0.054450, 0.068181, 0.099581, 0.17529, 0.38233, 0.96756", \
+                        "0.048617, 0.054438, 0.068231, 0.099590, 0.17531, 0.38234, 0.96757", \
+                        "0.048723, 0.054569, 0.068249, 0.099605, 0.17531, 0.38233, 0.96760", \
+                        "0.048555, 0.054493, 0.068357, 0.099569, 0.17531, 0.38233, 0.96759", \
+                        "0.048958, 0.055111, 0.068738, 0.099990, 0.17546, 0.38241, 0.96755");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021735, 0.022883, 0.025842, 0.033564, 0.053972, 0.10433, 0.20321", \
-                        "0.021666, 0.022807, 0.025783, 0.033512, 0.053941, 0.10432, 0.20325", \
-                        "0.021522, 0.022657, 0.025624, 0.033396, 0.053852, 0.10430, 0.20337", \
-                        "0.021561, 0.022683, 0.025645, 0.033411, 0.053927, 0.10451, 0.20394", \
-                        "0.022482, 0.023604, 0.026548, 0.034317, 0.054832, 0.10576, 0.20622", \
-                        "0.025279, 0.026391, 0.029318, 0.037079, 0.057597, 0.10921, 0.21224", \
-                        "0.032560, 0.033650, 0.036548, 0.044262, 0.064757, 0.11754, 0.22648");
+                    values ("0.020423, 0.021576, 0.024535, 0.032237, 0.052638, 0.10320, 0.20259", \
+                        "0.020357, 0.021503, 0.024446, 0.032184, 0.052608, 0.10319, 0.20264", \
+                        "0.020232, 0.021362, 0.024317, 0.032087, 0.052516, 0.10318, 0.20276", \
+                        "0.020267, 0.021394, 0.024348, 0.032114, 0.052600, 0.10337, 0.20332", \
+                        "0.021183, 0.022296, 0.025235, 0.032988, 0.053488, 0.10458, 0.20557", \
+                        "0.023947, 0.025052, 0.027971, 0.035715, 0.056218, 0.10797, 0.21153", \
+                        "0.031175, 0.032257, 0.035155, 0.042853, 0.063332, 0.11619, 0.22566");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035368, 0.034408, 0.031765, 0.024363, 0.0041289, -0.050226, -0.19541", \
-                        "0.034415, 0.033458, 0.030798, 0.023397, 0.0031426, -0.051182, -0.19634", \
-                        "0.033589, 0.032626, 0.029956, 0.022548, 0.0023111, -0.052003, -0.19718", \
-                        "0.033016, 0.032045, 0.029367, 0.021952, 0.0017071, -0.052627, -0.19773", \
-                        "0.032590, 0.031617, 0.028938, 0.021498, 0.0012577, -0.053069, -0.19822", \
-                        "0.032767, 0.031796, 0.029112, 0.021675, 0.0014229, -0.052900, -0.19804", \
-                        "0.033556, 0.032585, 0.029891, 0.022456, 0.0022157, -0.052113, -0.19726");
+                    values ("0.034071, 0.033112, 0.030442, 0.023062, 0.0028252, -0.051534, -0.19668", \
+                        "0.033104, 0.032146, 0.029498, 0.022086, 0.0018401, -0.052500, -0.19765", \
+                        "0.032279, 0.031319, 0.028659, 0.021225, 0.00098534, -0.053347, -0.19843", \
+                        "0.031709, 0.030748, 0.028076, 0.020654, 0.00039606, -0.053935, -0.19904", \
+                        "0.031296, 0.030320, 0.027641, 0.020215, -0.000044096, -0.054374, -0.19954", \
+                        "0.031472, 0.030501, 0.027823, 0.020381, 0.00012662, -0.054200, -0.19934", \
+                        "0.032261, 0.031293, 0.028603, 0.021165, 0.00091958, -0.053410, -0.19855");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18007, 0.21369, 0.30119, 0.52947, 1.1329, 2.7404, 7.0316", \
-                        "0.18519, 0.21871, 0.30628, 0.53500, 1.1388, 2.7465, 7.0377", \
-                        "0.19667, 0.23007, 0.31776, 0.54725, 1.1521, 2.7604, 7.0518", \
-                        "0.22308, 0.25627, 0.34371, 0.57357, 1.1796, 2.7890, 7.0809", \
-                        "0.27378, 0.30673, 0.39375, 0.62334, 1.2300, 2.8408, 7.1336", \
-                        "0.37088, 0.40369, 0.49045, 0.71953, 1.3261, 2.9378, 7.2319", \
-                        "0.57099, 0.60352, 0.68978, 0.91832, 1.5244, 3.1363, 7.4317");
+                    values ("0.15587, 0.18963, 0.27719, 0.50529, 1.1084, 2.7158, 7.0069", \
+                        "0.16103, 0.19467, 0.28230, 0.51084, 1.1143, 2.7219, 7.0130", \
+                        "0.17288, 0.20636, 0.29404, 0.52329, 1.1278, 2.7359, 7.0272", \
+                        "0.19926, 0.23253, 0.31999, 0.54951, 1.1551, 2.7641, 7.0559", \
+                        "0.24960, 0.28261, 0.36960, 0.59887, 1.2050, 2.8152, 7.1078", \
+                        "0.34544, 0.37832, 0.46514, 0.69399, 1.3000, 2.9111, 7.2048", \
+                        "0.54366, 0.57639, 0.66277, 0.89110, 1.4967, 3.1079, 7.4027");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.46794, 0.47782, 0.49911, 0.54086, 0.62290, 0.80329, 1.2612", \
-                        "0.46736, 0.47723, 0.49852, 0.54029, 0.62233, 0.80273, 1.2607", \
-                        "0.47807, 0.48791, 0.50916, 0.55087, 0.63290, 0.81334, 1.2713", \
-                        "0.51499, 0.52478, 0.54594, 0.58763, 0.66964, 0.85009, 1.3081", \
-                        "0.60865, 0.61846, 0.63959, 0.68126, 0.76324, 0.94371, 1.4016", \
-                        "0.82010, 0.82989, 0.85101, 0.89265, 0.97458, 1.1550, 1.6128", \
-                        "1.2355, 1.2454, 1.2666, 1.3083, 1.3904, 1.5707, 2.0284");
+                    values ("0.44759, 0.45800, 0.47985, 0.52168, 0.60304, 0.78251, 1.2401", \
+                        "0.44697, 0.45739, 0.47924, 0.52107, 0.60242, 0.78191, 1.2395", \
+                        "0.45777, 0.46819, 0.48995, 0.53174, 0.61310, 0.79260, 1.2502", \
+                        "0.49474, 0.50515, 0.52685, 0.56859, 0.64994, 0.82944, 1.2871", \
+                        "0.58849, 0.59884, 0.62054, 0.66225, 0.74358, 0.92312, 1.3807", \
+                        "0.79994, 0.81032, 0.83202, 0.87367, 0.95498, 1.1345, 1.5920", \
+                        "1.2152, 1.2256, 1.2474, 1.2893, 1.3707, 1.5501, 2.0076");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14314, 0.18392, 0.29307, 0.58460, 1.3630, 3.4416, 8.9918", \
-                        "0.14314, 0.18391, 0.29311, 0.58470, 1.3630, 3.4415, 8.9918", \
-                        "0.14313, 0.18371, 0.29311, 0.58470, 1.3630, 3.4415, 8.9918", \
-                        "0.14322, 0.18398, 0.29304, 0.58468, 1.3630, 3.4416, 8.9918", \
-                        "0.14360, 0.18421, 0.29315, 0.58461, 1.3631, 3.4416, 8.9918", \
-                        "0.14483, 0.18529, 0.29385, 0.58507, 1.3631, 3.4416, 8.9918", \
-                        "0.14677, 0.18663, 0.29452, 0.58605, 1.3636, 3.4416, 8.9918");
+                    values ("0.12172, 0.16220, 0.27155, 0.56285, 1.3411, 3.4196, 8.9699", \
+                        "0.12179, 0.16249, 0.27153, 0.56290, 1.3411, 3.4196, 8.9698", \
+                        "0.12150, 0.16246, 0.27144, 0.56289, 1.3411, 3.4196, 8.9698", \
+                        "0.12184, 0.16256, 0.27158, 0.56292, 1.3411, 3.4196, 8.9699", \
+                        "0.12243, 0.16287, 0.27139, 0.56291, 1.3411, 3.4196, 8.9698", \
+                        "0.12343, 0.16373, 0.27240, 0.56338, 1.3411, 3.4196, 8.9699", \
+                        "0.12605, 0.16543, 0.27302, 0.56427, 1.3416, 3.4197, 8.9699");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.055385, 0.060795, 0.074295, 0.10554, 0.18142, 0.38797, 0.97225", \
-                        "0.055377, 0.061012, 0.074238, 0.10559, 0.18138, 0.38797, 0.97225", \
-                        "0.055182, 0.060937, 0.074361, 0.10561, 0.18143, 0.38797, 0.97222", \
-                        "0.055366, 0.060864, 0.074317, 0.10561, 0.18143, 0.38797, 0.97222", \
-                        "0.055189, 0.061024, 0.074402, 0.10565, 0.18146, 0.38800, 0.97230", \
-                        "0.055337, 0.060918, 0.074412, 0.10562, 0.18146, 0.38797, 0.97229", \
-                        "0.055871, 0.061394, 0.074821, 0.10589, 0.18159, 0.38803, 0.97233");
+                    values ("0.048714, 0.054607, 0.068114, 0.099469, 0.17527, 0.38231, 0.96761", \
+                        "0.048787, 0.054530, 0.068222, 0.099526, 0.17528, 0.38233, 0.96758", \
+                        "0.048612, 0.054450, 0.068181, 0.099581, 0.17529, 0.38233, 0.96756", \
+                        "0.048617, 0.054438, 0.068231, 0.099590, 0.17531, 0.38234, 0.96757", \
+                        "0.048723, 0.054569, 0.068249, 0.099605, 0.17531, 0.38233, 0.96760", \
+                        "0.048555, 0.054493, 0.068357, 0.099569, 0.17531, 0.38233, 0.96759", \
+                        "0.048958, 0.055111, 0.068738, 0.099990, 0.17546, 0.38241, 0.96755");
                 }
             }
             timing () {
@@ -253,46 +253,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16680, 0.19941, 0.28530, 0.51209, 1.1147, 2.7220, 7.0131", \
-                        "0.17131, 0.20412, 0.29062, 0.51838, 1.1219, 2.7297, 7.0209", \
-                        "0.18656, 0.21914, 0.30553, 0.53394, 1.1386, 2.7473, 7.0390", \
-                        "0.22615, 0.25839, 0.34425, 0.57228, 1.1777, 2.7877, 7.0802", \
-                        "0.31553, 0.34758, 0.43297, 0.66017, 1.2650, 2.8758, 7.1698", \
-                        "0.51382, 0.54830, 0.63388, 0.86069, 1.4647, 3.0750, 7.3699", \
-                        "0.92030, 0.96787, 1.0783, 1.3216, 1.9261, 3.5358, 7.8306");
+                    values ("0.14875, 0.18160, 0.26773, 0.49462, 1.0973, 2.7046, 6.9957", \
+                        "0.15332, 0.18627, 0.27297, 0.50090, 1.1044, 2.7122, 7.0035", \
+                        "0.16876, 0.20142, 0.28792, 0.51646, 1.1212, 2.7299, 7.0216", \
+                        "0.20861, 0.24089, 0.32680, 0.55485, 1.1603, 2.7702, 7.0628", \
+                        "0.29811, 0.33024, 0.41565, 0.64286, 1.2477, 2.8585, 7.1523", \
+                        "0.49412, 0.53003, 0.61661, 0.84346, 1.4474, 3.0577, 7.3526", \
+                        "0.89265, 0.94317, 1.0576, 1.3043, 1.9089, 3.5186, 7.8133");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022265, 0.025978, 0.035524, 0.060128, 0.12467, 0.29605, 0.75302", \
-                        "0.028339, 0.032002, 0.041519, 0.066108, 0.13065, 0.30203, 0.75900", \
-                        "0.042576, 0.046227, 0.055569, 0.080073, 0.14459, 0.31595, 0.77290", \
-                        "0.068402, 0.074078, 0.086788, 0.11264, 0.17698, 0.34825, 0.80509", \
-                        "0.11016, 0.11933, 0.13972, 0.17982, 0.25215, 0.42305, 0.87973", \
-                        "0.17626, 0.19156, 0.22518, 0.29040, 0.40447, 0.59637, 1.0523", \
-                        "0.27500, 0.30143, 0.35906, 0.46838, 0.65455, 0.95491, 1.4515");
+                    values ("0.020187, 0.023962, 0.033591, 0.058253, 0.12281, 0.29417, 0.75118", \
+                        "0.026289, 0.030009, 0.039588, 0.064234, 0.12878, 0.30017, 0.75710", \
+                        "0.040390, 0.044310, 0.053662, 0.078200, 0.14273, 0.31408, 0.77107", \
+                        "0.064970, 0.071077, 0.084413, 0.11077, 0.17511, 0.34638, 0.80331", \
+                        "0.10466, 0.11451, 0.13598, 0.17719, 0.25030, 0.42120, 0.87779", \
+                        "0.16709, 0.18358, 0.21904, 0.28619, 0.40178, 0.59451, 1.0504", \
+                        "0.25903, 0.28774, 0.34864, 0.46146, 0.65021, 0.95233, 1.4497");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14287, 0.18362, 0.29305, 0.58459, 1.3630, 3.4415, 8.9918", \
-                        "0.14277, 0.18361, 0.29303, 0.58463, 1.3630, 3.4415, 8.9918", \
-                        "0.14295, 0.18385, 0.29308, 0.58463, 1.3630, 3.4416, 8.9918", \
-                        "0.14297, 0.18376, 0.29297, 0.58464, 1.3630, 3.4415, 8.9918", \
-                        "0.14289, 0.18390, 0.29296, 0.58465, 1.3631, 3.4416, 8.9918", \
-                        "0.16059, 0.19705, 0.29828, 0.58469, 1.3631, 3.4416, 8.9918", \
-                        "0.22648, 0.26456, 0.35848, 0.61134, 1.3631, 3.4416, 8.9918");
+                    values ("0.12089, 0.16165, 0.27103, 0.56268, 1.3411, 3.4196, 8.9699", \
+                        "0.12094, 0.16161, 0.27099, 0.56264, 1.3411, 3.4196, 8.9699", \
+                        "0.12098, 0.16183, 0.27113, 0.56265, 1.3411, 3.4196, 8.9698", \
+                        "0.12099, 0.16187, 0.27106, 0.56263, 1.3411, 3.4196, 8.9698", \
+                        "0.12122, 0.16198, 0.27113, 0.56268, 1.3411, 3.4196, 8.9699", \
+                        "0.14191, 0.17755, 0.27764, 0.56275, 1.3411, 3.4196, 8.9699", \
+                        "0.20496, 0.24450, 0.34027, 0.59120, 1.3412, 3.4196, 8.9699");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017792, 0.022161, 0.033751, 0.064664, 0.14768, 0.36990, 0.96369", \
-                        "0.017486, 0.021933, 0.033635, 0.064646, 0.14768, 0.36996, 0.96367", \
-                        "0.019838, 0.023463, 0.033974, 0.064559, 0.14768, 0.36995, 0.96376", \
-                        "0.030763, 0.034699, 0.043467, 0.068306, 0.14764, 0.36995, 0.96373", \
-                        "0.051035, 0.057214, 0.070398, 0.096527, 0.15907, 0.36992, 0.96373", \
-                        "0.089002, 0.098786, 0.11910, 0.15868, 0.22862, 0.39514, 0.96372", \
-                        "0.16450, 0.18001, 0.21202, 0.27194, 0.37665, 0.55455, 1.0093");
+                    values ("0.015431, 0.019806, 0.031438, 0.062348, 0.14534, 0.36756, 0.96135", \
+                        "0.015134, 0.019557, 0.031290, 0.062328, 0.14533, 0.36763, 0.96139", \
+                        "0.017982, 0.021510, 0.031798, 0.062242, 0.14535, 0.36755, 0.96136", \
+                        "0.028458, 0.032706, 0.041863, 0.066375, 0.14531, 0.36757, 0.96135", \
+                        "0.047436, 0.054065, 0.068044, 0.094905, 0.15711, 0.36761, 0.96140", \
+                        "0.083420, 0.093767, 0.11544, 0.15619, 0.22713, 0.39321, 0.96145", \
+                        "0.15449, 0.17163, 0.20630, 0.26835, 0.37423, 0.55309, 1.0072");
                 }
             }
             internal_power () {
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0082641, 0.0093634, 0.012269, 0.019942, 0.040302, 0.090716, 0.18981", \
-                        "0.0081428, 0.0092512, 0.012177, 0.019884, 0.040274, 0.090719, 0.18986", \
-                        "0.0080353, 0.0091308, 0.012055, 0.019784, 0.040225, 0.090735, 0.18996", \
-                        "0.0079418, 0.0090442, 0.011947, 0.019656, 0.040118, 0.090726, 0.19021", \
-                        "0.0078909, 0.0089757, 0.011865, 0.019552, 0.039994, 0.090804, 0.19085", \
-                        "0.0078514, 0.0089326, 0.011813, 0.019480, 0.039893, 0.091044, 0.19243", \
-                        "0.0078210, 0.0088995, 0.011775, 0.019431, 0.039832, 0.091644, 0.19598");
+                    values ("0.0075748, 0.0086851, 0.011600, 0.019276, 0.039642, 0.090233, 0.18976", \
+                        "0.0074583, 0.0085668, 0.011506, 0.019219, 0.039615, 0.090236, 0.18981", \
+                        "0.0073461, 0.0084647, 0.011385, 0.019119, 0.039558, 0.090238, 0.18995", \
+                        "0.0072840, 0.0083726, 0.011270, 0.018993, 0.039460, 0.090241, 0.19015", \
+                        "0.0072298, 0.0083130, 0.011203, 0.018893, 0.039340, 0.090314, 0.19079", \
+                        "0.0071939, 0.0082749, 0.011154, 0.018823, 0.039239, 0.090542, 0.19236", \
+                        "0.0071607, 0.0082457, 0.011121, 0.018775, 0.039178, 0.091114, 0.19588");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00092402, -0.00013808, -0.0029921, -0.010613, -0.030964, -0.085299, -0.23038", \
-                        "0.00088229, -0.00018398, -0.0030327, -0.010651, -0.030996, -0.085325, -0.23044", \
-                        "0.00082914, -0.00023408, -0.0030781, -0.010683, -0.031029, -0.085351, -0.23052", \
-                        "0.00075299, -0.00030248, -0.0031362, -0.010729, -0.031063, -0.085376, -0.23050", \
-                        "0.00064540, -0.00040177, -0.0032157, -0.010783, -0.031091, -0.085407, -0.23052", \
-                        "0.00053251, -0.00051514, -0.0033223, -0.010869, -0.031141, -0.085433, -0.23053", \
-                        "0.00045278, -0.00060232, -0.0034183, -0.010971, -0.031222, -0.085477, -0.23055");
+                    values ("0.00043660, -0.00062651, -0.0034789, -0.011100, -0.031450, -0.085783, -0.23089", \
+                        "0.00039042, -0.00066494, -0.0035198, -0.011136, -0.031488, -0.085814, -0.23088", \
+                        "0.00033922, -0.00072245, -0.0035707, -0.011171, -0.031516, -0.085851, -0.23097", \
+                        "0.00026018, -0.00079436, -0.0036223, -0.011216, -0.031545, -0.085882, -0.23097", \
+                        "0.00014920, -0.00089575, -0.0037083, -0.011272, -0.031578, -0.085895, -0.23101", \
+                        "0.000039184, -0.0010057, -0.0038107, -0.011355, -0.031628, -0.085919, -0.23102", \
+                        "-0.000035293, -0.0010880, -0.0039059, -0.011457, -0.031707, -0.085963, -0.23104");
                 }
             }
             timing () {
@@ -329,46 +329,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16680, 0.19941, 0.28530, 0.51209, 1.1147, 2.7220, 7.0131", \
-                        "0.17131, 0.20412, 0.29062, 0.51838, 1.1219, 2.7297, 7.0209", \
-                        "0.18656, 0.21914, 0.30553, 0.53394, 1.1386, 2.7473, 7.0390", \
-                        "0.22615, 0.25839, 0.34425, 0.57228, 1.1777, 2.7877, 7.0802", \
-                        "0.31553, 0.34758, 0.43297, 0.66017, 1.2650, 2.8758, 7.1698", \
-                        "0.51382, 0.54830, 0.63388, 0.86069, 1.4647, 3.0750, 7.3699", \
-                        "0.92030, 0.96787, 1.0783, 1.3216, 1.9261, 3.5358, 7.8306");
+                    values ("0.14875, 0.18160, 0.26773, 0.49462, 1.0973, 2.7046, 6.9957", \
+                        "0.15332, 0.18627, 0.27297, 0.50090, 1.1044, 2.7122, 7.0035", \
+                        "0.16876, 0.20142, 0.28792, 0.51646, 1.1212, 2.7299, 7.0216", \
+                        "0.20861, 0.24089, 0.32680, 0.55485, 1.1603, 2.7702, 7.0628", \
+                        "0.29811, 0.33024, 0.41565, 0.64286, 1.2477, 2.8585, 7.1523", \
+                        "0.49412, 0.53003, 0.61661, 0.84346, 1.4474, 3.0577, 7.3526", \
+                        "0.89265, 0.94317, 1.0576, 1.3043, 1.9089, 3.5186, 7.8133");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022265, 0.025978, 0.035524, 0.060128, 0.12467, 0.29605, 0.75302", \
-                        "0.028339, 0.032002, 0.041519, 0.066108, 0.13065, 0.30203, 0.75900", \
-                        "0.042576, 0.046227, 0.055569, 0.080073, 0.14459, 0.31595, 0.77290", \
-                        "0.068402, 0.074078, 0.086788, 0.11264, 0.17698, 0.34825, 0.80509", \
-                        "0.11016, 0.11933, 0.13972, 0.17982, 0.25215, 0.42305, 0.87973", \
-                        "0.17626, 0.19156, 0.22518, 0.29040, 0.40447, 0.59637, 1.0523", \
-                        "0.27500, 0.30143, 0.35906, 0.46838, 0.65455, 0.95491, 1.4515");
+                    values ("0.020187, 0.023962, 0.033591, 0.058253, 0.12281, 0.29417, 0.75118", \
+                        "0.026289, 0.030009, 0.039588, 0.064234, 0.12878, 0.30017, 0.75710", \
+                        "0.040390, 0.044310, 0.053662, 0.078200, 0.14273, 0.31408, 0.77107", \
+                        "0.064970, 0.071077, 0.084413, 0.11077, 0.17511, 0.34638, 0.80331", \
+                        "0.10466, 0.11451, 0.13598, 0.17719, 0.25030, 0.42120, 0.87779", \
+                        "0.16709, 0.18358, 0.21904, 0.28619, 0.40178, 0.59451, 1.0504", \
+                        "0.25903, 0.28774, 0.34864, 0.46146, 0.65021, 0.95233, 1.4497");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14287, 0.18362, 0.29305, 0.58459, 1.3630, 3.4415, 8.9918", \
-                        "0.14277, 0.18361, 0.29303, 0.58463, 1.3630, 3.4415, 8.9918", \
-                        "0.14295, 0.18385, 0.29308, 0.58463, 1.3630, 3.4416, 8.9918", \
-                        "0.14297, 0.18376, 0.29297, 0.58464, 1.3630, 3.4415, 8.9918", \
-                        "0.14289, 0.18390, 0.29296, 0.58465, 1.3631, 3.4416, 8.9918", \
-                        "0.16059, 0.19705, 0.29828, 0.58469, 1.3631, 3.4416, 8.9918", \
-                        "0.22648, 0.26456, 0.35848, 0.61134, 1.3631, 3.4416, 8.9918");
+                    values ("0.12089, 0.16165, 0.27103, 0.56268, 1.3411, 3.4196, 8.9699", \
+                        "0.12094, 0.16161, 0.27099, 0.56264, 1.3411, 3.4196, 8.9699", \
+                        "0.12098, 0.16183, 0.27113, 0.56265, 1.3411, 3.4196, 8.9698", \
+                        "0.12099, 0.16187, 0.27106, 0.56263, 1.3411, 3.4196, 8.9698", \
+                        "0.12122, 0.16198, 0.27113, 0.56268, 1.3411, 3.4196, 8.9699", \
+                        "0.14191, 0.17755, 0.27764, 0.56275, 1.3411, 3.4196, 8.9699", \
+                        "0.20496, 0.24450, 0.34027, 0.59120, 1.3412, 3.4196, 8.9699");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017792, 0.022161, 0.033751, 0.064664, 0.14768, 0.36990, 0.96369", \
-                        "0.017486, 0.021933, 0.033635, 0.064646, 0.14768, 0.36996, 0.96367", \
-                        "0.019838, 0.023463, 0.033974, 0.064559, 0.14768, 0.36995, 0.96376", \
-                        "0.030763, 0.034699, 0.043467, 0.068306, 0.14764, 0.36995, 0.96373", \
-                        "0.051035, 0.057214, 0.070398, 0.096527, 0.15907, 0.36992, 0.96373", \
-                        "0.089002, 0.098786, 0.11910, 0.15868, 0.22862, 0.39514, 0.96372", \
-                        "0.16450, 0.18001, 0.21202, 0.27194, 0.37665, 0.55455, 1.0093");
+                    values ("0.015431, 0.019806, 0.031438, 0.062348, 0.14534, 0.36756, 0.96135", \
+                        "0.015134, 0.019557, 0.031290, 0.062328, 0.14533, 0.36763, 0.96139", \
+                        "0.017982, 0.021510, 0.031798, 0.062242, 0.14535, 0.36755, 0.96136", \
+                        "0.028458, 0.032706, 0.041863, 0.066375, 0.14531, 0.36757, 0.96135", \
+                        "0.047436, 0.054065, 0.068044, 0.094905, 0.15711, 0.36761, 0.96140", \
+                        "0.083420, 0.093767, 0.11544, 0.15619, 0.22713, 0.39321, 0.96145", \
+                        "0.15449, 0.17163, 0.20630, 0.26835, 0.37423, 0.55309, 1.0072");
                 }
             }
         }

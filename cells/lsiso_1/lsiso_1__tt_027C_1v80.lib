@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0047377;
-            rise_capacitance : 0.0047357;
-            fall_capacitance : 0.0047397;
+            capacitance : 0.0047383;
+            rise_capacitance : 0.0047371;
+            fall_capacitance : 0.0047395;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022025;
-            rise_capacitance : 0.0021993;
-            fall_capacitance : 0.0022056;
+            capacitance : 0.0021707;
+            rise_capacitance : 0.0021673;
+            fall_capacitance : 0.0021741;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -116,7 +116,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.057448;
+            max_capacitance : 0.057903;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091561, 0.10787, 0.14981, 0.25833, 0.54373, 1.3030, 3.3294", \
-                        "0.095888, 0.11211, 0.15407, 0.26288, 0.54856, 1.3081, 3.3345", \
-                        "0.10533, 0.12142, 0.16337, 0.27255, 0.55892, 1.3189, 3.3455", \
-                        "0.12208, 0.13802, 0.17974, 0.28897, 0.57596, 1.3366, 3.3636", \
-                        "0.14880, 0.16466, 0.20614, 0.31512, 0.60226, 1.3636, 3.3913", \
-                        "0.19224, 0.20793, 0.24887, 0.35722, 0.64421, 1.4060, 3.4344", \
-                        "0.26963, 0.28541, 0.32556, 0.43259, 0.71842, 1.4800, 3.5091");
+                    values ("0.079818, 0.096323, 0.13834, 0.24678, 0.53197, 1.2912, 3.3175", \
+                        "0.084202, 0.10062, 0.14263, 0.25135, 0.53686, 1.2962, 3.3227", \
+                        "0.093727, 0.10996, 0.15196, 0.26103, 0.54715, 1.3069, 3.3335", \
+                        "0.11028, 0.12638, 0.16812, 0.27721, 0.56387, 1.3243, 3.3512", \
+                        "0.13637, 0.15245, 0.19398, 0.30285, 0.58968, 1.3507, 3.3782", \
+                        "0.17863, 0.19466, 0.23578, 0.34404, 0.63076, 1.3921, 3.4203", \
+                        "0.25407, 0.27054, 0.31107, 0.41815, 0.70375, 1.4652, 3.4938");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.24576, 0.25288, 0.26843, 0.29951, 0.36217, 0.50434, 0.87013", \
-                        "0.24660, 0.25375, 0.26926, 0.30033, 0.36302, 0.50519, 0.87107", \
-                        "0.25680, 0.26390, 0.27937, 0.31041, 0.37308, 0.51525, 0.88100", \
-                        "0.28663, 0.29368, 0.30914, 0.34017, 0.40284, 0.54501, 0.91091", \
-                        "0.34459, 0.35166, 0.36711, 0.39812, 0.46081, 0.60298, 0.96893", \
-                        "0.43933, 0.44646, 0.46198, 0.49322, 0.55635, 0.69877, 1.0647", \
-                        "0.59825, 0.60531, 0.62079, 0.65192, 0.71483, 0.85749, 1.2246");
+                    values ("0.23453, 0.24206, 0.25800, 0.28910, 0.35129, 0.49281, 0.85851", \
+                        "0.23545, 0.24295, 0.25885, 0.28996, 0.35215, 0.49373, 0.85940", \
+                        "0.24567, 0.25317, 0.26903, 0.30009, 0.36230, 0.50387, 0.86957", \
+                        "0.27555, 0.28302, 0.29886, 0.32991, 0.39211, 0.53364, 0.89935", \
+                        "0.33356, 0.34103, 0.35686, 0.38788, 0.45009, 0.59166, 0.95742", \
+                        "0.42818, 0.43568, 0.45161, 0.48287, 0.54553, 0.68742, 1.0530", \
+                        "0.58703, 0.59454, 0.61042, 0.64157, 0.70398, 0.84607, 1.2129");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075015, 0.095353, 0.15007, 0.29651, 0.68719, 1.7310, 4.5180", \
-                        "0.075040, 0.095474, 0.15017, 0.29653, 0.68729, 1.7310, 4.5181", \
-                        "0.075092, 0.095493, 0.15020, 0.29652, 0.68729, 1.7309, 4.5182", \
-                        "0.075368, 0.095707, 0.15022, 0.29636, 0.68730, 1.7309, 4.5180", \
-                        "0.076459, 0.096632, 0.15076, 0.29683, 0.68728, 1.7310, 4.5182", \
-                        "0.079521, 0.098607, 0.15176, 0.29717, 0.68765, 1.7310, 4.5181", \
-                        "0.089772, 0.10571, 0.15420, 0.29759, 0.68804, 1.7315, 4.5182");
+                    values ("0.064270, 0.084732, 0.13939, 0.28553, 0.67628, 1.7199, 4.5071", \
+                        "0.064318, 0.084760, 0.13939, 0.28542, 0.67628, 1.7200, 4.5071", \
+                        "0.064355, 0.084801, 0.13933, 0.28549, 0.67628, 1.7200, 4.5070", \
+                        "0.064668, 0.085015, 0.13943, 0.28555, 0.67630, 1.7200, 4.5070", \
+                        "0.065807, 0.085966, 0.14030, 0.28582, 0.67617, 1.7200, 4.5070", \
+                        "0.069646, 0.088371, 0.14113, 0.28647, 0.67674, 1.7200, 4.5070", \
+                        "0.081476, 0.096616, 0.14389, 0.28674, 0.67709, 1.7205, 4.5070");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037005, 0.041335, 0.051942, 0.076891, 0.13882, 0.30877, 0.78432", \
-                        "0.037010, 0.041335, 0.051917, 0.076889, 0.13885, 0.30874, 0.78439", \
-                        "0.037047, 0.041389, 0.051972, 0.076939, 0.13884, 0.30878, 0.78422", \
-                        "0.037067, 0.041446, 0.051964, 0.076957, 0.13886, 0.30878, 0.78438", \
-                        "0.037075, 0.041459, 0.052011, 0.076966, 0.13885, 0.30873, 0.78438", \
-                        "0.037446, 0.041866, 0.052415, 0.077552, 0.13958, 0.30904, 0.78442", \
-                        "0.037238, 0.041589, 0.052241, 0.077295, 0.13936, 0.30976, 0.78579");
+                    values ("0.032580, 0.037185, 0.047859, 0.072842, 0.13467, 0.30495, 0.78116", \
+                        "0.032605, 0.037176, 0.047879, 0.072848, 0.13468, 0.30499, 0.78117", \
+                        "0.032599, 0.037231, 0.047852, 0.072889, 0.13472, 0.30502, 0.78119", \
+                        "0.032594, 0.037237, 0.047868, 0.072883, 0.13469, 0.30496, 0.78116", \
+                        "0.032658, 0.037252, 0.047952, 0.072901, 0.13469, 0.30497, 0.78117", \
+                        "0.032955, 0.037595, 0.048354, 0.073508, 0.13547, 0.30534, 0.78114", \
+                        "0.032783, 0.037397, 0.048167, 0.073227, 0.13521, 0.30600, 0.78257");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027671, 0.029152, 0.032953, 0.042777, 0.068655, 0.13744, 0.31938", \
-                        "0.027576, 0.029043, 0.032843, 0.042697, 0.068605, 0.13741, 0.31933", \
-                        "0.027539, 0.028989, 0.032785, 0.042681, 0.068644, 0.13749, 0.31951", \
-                        "0.028236, 0.029664, 0.033438, 0.043332, 0.069355, 0.13826, 0.32032", \
-                        "0.030745, 0.032154, 0.035895, 0.045752, 0.071804, 0.14080, 0.32301", \
-                        "0.037084, 0.038448, 0.042140, 0.051935, 0.077957, 0.14701, 0.32950", \
-                        "0.052147, 0.053463, 0.057048, 0.066729, 0.092646, 0.16170, 0.34468");
+                    values ("0.026073, 0.027564, 0.031357, 0.041159, 0.067025, 0.13580, 0.31777", \
+                        "0.025985, 0.027461, 0.031252, 0.041091, 0.066979, 0.13577, 0.31773", \
+                        "0.025973, 0.027423, 0.031217, 0.041101, 0.067023, 0.13586, 0.31786", \
+                        "0.026682, 0.028106, 0.031871, 0.041747, 0.067736, 0.13663, 0.31871", \
+                        "0.029176, 0.030583, 0.034303, 0.044142, 0.070165, 0.13913, 0.32135", \
+                        "0.035473, 0.036841, 0.040516, 0.050286, 0.076278, 0.14529, 0.32780", \
+                        "0.050481, 0.051784, 0.055352, 0.065024, 0.090913, 0.15995, 0.34292");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046624, 0.045411, 0.042085, 0.032791, 0.0072396, -0.061468, -0.24528", \
-                        "0.045352, 0.044128, 0.040804, 0.031495, 0.0059496, -0.062756, -0.24641", \
-                        "0.044371, 0.043152, 0.039810, 0.030479, 0.0049049, -0.063774, -0.24764", \
-                        "0.043885, 0.042663, 0.039300, 0.029966, 0.0044097, -0.064282, -0.24796", \
-                        "0.044286, 0.043059, 0.039694, 0.030354, 0.0048172, -0.063868, -0.24754", \
-                        "0.045606, 0.044370, 0.041000, 0.031653, 0.0061116, -0.062574, -0.24620", \
-                        "0.048719, 0.047473, 0.044103, 0.034764, 0.0092038, -0.059477, -0.24309");
+                    values ("0.044887, 0.043685, 0.040378, 0.031064, 0.0055023, -0.063256, -0.24705", \
+                        "0.043634, 0.042404, 0.039074, 0.029772, 0.0042194, -0.064516, -0.24838", \
+                        "0.042650, 0.041425, 0.038085, 0.028761, 0.0031934, -0.065515, -0.24917", \
+                        "0.042173, 0.040952, 0.037593, 0.028255, 0.0026930, -0.066012, -0.24969", \
+                        "0.042583, 0.041354, 0.037989, 0.028644, 0.0030962, -0.065607, -0.24926", \
+                        "0.043903, 0.042666, 0.039297, 0.029945, 0.0043895, -0.064302, -0.24795", \
+                        "0.047005, 0.045754, 0.042393, 0.033048, 0.0074805, -0.061213, -0.24484");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091561, 0.10787, 0.14981, 0.25833, 0.54373, 1.3030, 3.3294", \
-                        "0.095888, 0.11211, 0.15407, 0.26288, 0.54856, 1.3081, 3.3345", \
-                        "0.10533, 0.12142, 0.16337, 0.27255, 0.55892, 1.3189, 3.3455", \
-                        "0.12208, 0.13802, 0.17974, 0.28897, 0.57596, 1.3366, 3.3636", \
-                        "0.14880, 0.16466, 0.20614, 0.31512, 0.60226, 1.3636, 3.3913", \
-                        "0.19224, 0.20793, 0.24887, 0.35722, 0.64421, 1.4060, 3.4344", \
-                        "0.26963, 0.28541, 0.32556, 0.43259, 0.71842, 1.4800, 3.5091");
+                    values ("0.079818, 0.096323, 0.13834, 0.24678, 0.53197, 1.2912, 3.3175", \
+                        "0.084202, 0.10062, 0.14263, 0.25135, 0.53686, 1.2962, 3.3227", \
+                        "0.093727, 0.10996, 0.15196, 0.26103, 0.54715, 1.3069, 3.3335", \
+                        "0.11028, 0.12638, 0.16812, 0.27721, 0.56387, 1.3243, 3.3512", \
+                        "0.13637, 0.15245, 0.19398, 0.30285, 0.58968, 1.3507, 3.3782", \
+                        "0.17863, 0.19466, 0.23578, 0.34404, 0.63076, 1.3921, 3.4203", \
+                        "0.25407, 0.27054, 0.31107, 0.41815, 0.70375, 1.4652, 3.4938");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.24576, 0.25288, 0.26843, 0.29951, 0.36217, 0.50434, 0.87013", \
-                        "0.24660, 0.25375, 0.26926, 0.30033, 0.36302, 0.50519, 0.87107", \
-                        "0.25680, 0.26390, 0.27937, 0.31041, 0.37308, 0.51525, 0.88100", \
-                        "0.28663, 0.29368, 0.30914, 0.34017, 0.40284, 0.54501, 0.91091", \
-                        "0.34459, 0.35166, 0.36711, 0.39812, 0.46081, 0.60298, 0.96893", \
-                        "0.43933, 0.44646, 0.46198, 0.49322, 0.55635, 0.69877, 1.0647", \
-                        "0.59825, 0.60531, 0.62079, 0.65192, 0.71483, 0.85749, 1.2246");
+                    values ("0.23453, 0.24206, 0.25800, 0.28910, 0.35129, 0.49281, 0.85851", \
+                        "0.23545, 0.24295, 0.25885, 0.28996, 0.35215, 0.49373, 0.85940", \
+                        "0.24567, 0.25317, 0.26903, 0.30009, 0.36230, 0.50387, 0.86957", \
+                        "0.27555, 0.28302, 0.29886, 0.32991, 0.39211, 0.53364, 0.89935", \
+                        "0.33356, 0.34103, 0.35686, 0.38788, 0.45009, 0.59166, 0.95742", \
+                        "0.42818, 0.43568, 0.45161, 0.48287, 0.54553, 0.68742, 1.0530", \
+                        "0.58703, 0.59454, 0.61042, 0.64157, 0.70398, 0.84607, 1.2129");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075015, 0.095353, 0.15007, 0.29651, 0.68719, 1.7310, 4.5180", \
-                        "0.075040, 0.095474, 0.15017, 0.29653, 0.68729, 1.7310, 4.5181", \
-                        "0.075092, 0.095493, 0.15020, 0.29652, 0.68729, 1.7309, 4.5182", \
-                        "0.075368, 0.095707, 0.15022, 0.29636, 0.68730, 1.7309, 4.5180", \
-                        "0.076459, 0.096632, 0.15076, 0.29683, 0.68728, 1.7310, 4.5182", \
-                        "0.079521, 0.098607, 0.15176, 0.29717, 0.68765, 1.7310, 4.5181", \
-                        "0.089772, 0.10571, 0.15420, 0.29759, 0.68804, 1.7315, 4.5182");
+                    values ("0.064270, 0.084732, 0.13939, 0.28553, 0.67628, 1.7199, 4.5071", \
+                        "0.064318, 0.084760, 0.13939, 0.28542, 0.67628, 1.7200, 4.5071", \
+                        "0.064355, 0.084801, 0.13933, 0.28549, 0.67628, 1.7200, 4.5070", \
+                        "0.064668, 0.085015, 0.13943, 0.28555, 0.67630, 1.7200, 4.5070", \
+                        "0.065807, 0.085966, 0.14030, 0.28582, 0.67617, 1.7200, 4.5070", \
+                        "0.069646, 0.088371, 0.14113, 0.28647, 0.67674, 1.7200, 4.5070", \
+                        "0.081476, 0.096616, 0.14389, 0.28674, 0.67709, 1.7205, 4.5070");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037005, 0.041335, 0.051942, 0.076891, 0.13882, 0.30877, 0.78432", \
-                        "0.037010, 0.041335, 0.051917, 0.076889, 0.13885, 0.30874, 0.78439", \
-                        "0.037047, 0.041389, 0.051972, 0.076939, 0.13884, 0.30878, 0.78422", \
-                        "0.037067, 0.041446, 0.051964, 0.076957, 0.13886, 0.30878, 0.78438", \
-                        "0.037075, 0.041459, 0.052011, 0.076966, 0.13885, 0.30873, 0.78438", \
-                        "0.037446, 0.041866, 0.052415, 0.077552, 0.13958, 0.30904, 0.78442", \
-                        "0.037238, 0.041589, 0.052241, 0.077295, 0.13936, 0.30976, 0.78579");
+                    values ("0.032580, 0.037185, 0.047859, 0.072842, 0.13467, 0.30495, 0.78116", \
+                        "0.032605, 0.037176, 0.047879, 0.072848, 0.13468, 0.30499, 0.78117", \
+                        "0.032599, 0.037231, 0.047852, 0.072889, 0.13472, 0.30502, 0.78119", \
+                        "0.032594, 0.037237, 0.047868, 0.072883, 0.13469, 0.30496, 0.78116", \
+                        "0.032658, 0.037252, 0.047952, 0.072901, 0.13469, 0.30497, 0.78117", \
+                        "0.032955, 0.037595, 0.048354, 0.073508, 0.13547, 0.30534, 0.78114", \
+                        "0.032783, 0.037397, 0.048167, 0.073227, 0.13521, 0.30600, 0.78257");
                 }
             }
             timing () {
@@ -253,46 +253,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082890, 0.098473, 0.13939, 0.24693, 0.53176, 1.2909, 3.3172", \
-                        "0.087109, 0.10278, 0.14394, 0.25198, 0.53736, 1.2968, 3.3233", \
-                        "0.099176, 0.11466, 0.15556, 0.26372, 0.54980, 1.3098, 3.3367", \
-                        "0.12599, 0.14128, 0.18192, 0.28965, 0.57588, 1.3367, 3.3641", \
-                        "0.17872, 0.19720, 0.24161, 0.34933, 0.63513, 1.3962, 3.4244", \
-                        "0.26785, 0.29452, 0.35475, 0.48347, 0.77297, 1.5340, 3.5627", \
-                        "0.41800, 0.45879, 0.54973, 0.73176, 1.0834, 1.8536, 3.8827");
+                    values ("0.074224, 0.089982, 0.13109, 0.23864, 0.52353, 1.2826, 3.3090", \
+                        "0.078592, 0.094308, 0.13559, 0.24373, 0.52917, 1.2886, 3.3151", \
+                        "0.090808, 0.10628, 0.14726, 0.25548, 0.54158, 1.3016, 3.3284", \
+                        "0.11768, 0.13302, 0.17371, 0.28149, 0.56771, 1.3285, 3.3559", \
+                        "0.16811, 0.18747, 0.23316, 0.34117, 0.62700, 1.3881, 3.4162", \
+                        "0.25223, 0.28074, 0.34358, 0.47462, 0.76485, 1.5259, 3.5546", \
+                        "0.39404, 0.43768, 0.53316, 0.71990, 1.0746, 1.8455, 3.8746");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019015, 0.022056, 0.029814, 0.049643, 0.10137, 0.23848, 0.60391", \
-                        "0.023953, 0.026930, 0.034647, 0.054468, 0.10620, 0.24330, 0.60877", \
-                        "0.034522, 0.038105, 0.046182, 0.065852, 0.11756, 0.25466, 0.62014", \
-                        "0.048773, 0.054351, 0.066870, 0.092012, 0.14406, 0.28104, 0.64642", \
-                        "0.064240, 0.073009, 0.092821, 0.13230, 0.20366, 0.34229, 0.70735", \
-                        "0.072242, 0.086212, 0.11759, 0.18040, 0.29281, 0.48140, 0.84851", \
-                        "0.047015, 0.068982, 0.11894, 0.21925, 0.39821, 0.69501, 1.1747");
+                    values ("0.017314, 0.020424, 0.028265, 0.048145, 0.099891, 0.23702, 0.60245", \
+                        "0.022315, 0.025329, 0.033101, 0.052970, 0.10472, 0.24185, 0.60733", \
+                        "0.032397, 0.036228, 0.044679, 0.064359, 0.11609, 0.25319, 0.61867", \
+                        "0.045513, 0.051462, 0.064552, 0.090356, 0.14259, 0.27958, 0.64496", \
+                        "0.059137, 0.068462, 0.089185, 0.12973, 0.20197, 0.34083, 0.70582", \
+                        "0.064232, 0.078969, 0.11188, 0.17641, 0.29019, 0.47979, 0.84706", \
+                        "0.034342, 0.057673, 0.10987, 0.21286, 0.39411, 0.69249, 1.1732");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074230, 0.094860, 0.14988, 0.29622, 0.68713, 1.7309, 4.5181", \
-                        "0.074141, 0.094859, 0.14988, 0.29637, 0.68728, 1.7310, 4.5180", \
-                        "0.074259, 0.094834, 0.14987, 0.29619, 0.68725, 1.7310, 4.5181", \
-                        "0.076129, 0.095678, 0.14991, 0.29630, 0.68728, 1.7310, 4.5182", \
-                        "0.094459, 0.11163, 0.15957, 0.29787, 0.68718, 1.7310, 4.5181", \
-                        "0.13877, 0.15841, 0.20698, 0.32926, 0.69208, 1.7310, 4.5180", \
-                        "0.22439, 0.24930, 0.30867, 0.44333, 0.76744, 1.7388, 4.5182");
+                    values ("0.063161, 0.083820, 0.13884, 0.28540, 0.67620, 1.7199, 4.5072", \
+                        "0.063159, 0.083825, 0.13885, 0.28520, 0.67626, 1.7200, 4.5070", \
+                        "0.063187, 0.083825, 0.13883, 0.28522, 0.67617, 1.7199, 4.5071", \
+                        "0.065794, 0.085198, 0.13892, 0.28520, 0.67616, 1.7199, 4.5072", \
+                        "0.084767, 0.10243, 0.14952, 0.28704, 0.67619, 1.7200, 4.5072", \
+                        "0.12770, 0.14817, 0.19747, 0.31955, 0.68137, 1.7199, 4.5072", \
+                        "0.21030, 0.23622, 0.29740, 0.43400, 0.75799, 1.7281, 4.5070");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015442, 0.019054, 0.028493, 0.053621, 0.12089, 0.30085, 0.78169", \
-                        "0.015518, 0.018945, 0.028351, 0.053596, 0.12091, 0.30088, 0.78180", \
-                        "0.020734, 0.023315, 0.030877, 0.053905, 0.12089, 0.30087, 0.78173", \
-                        "0.033119, 0.036914, 0.045496, 0.064260, 0.12262, 0.30096, 0.78173", \
-                        "0.055173, 0.060998, 0.073899, 0.099792, 0.14948, 0.30474, 0.78177", \
-                        "0.094427, 0.10371, 0.12399, 0.16296, 0.23344, 0.36356, 0.78689", \
-                        "0.16429, 0.17998, 0.21263, 0.27440, 0.38143, 0.56254, 0.90767");
+                    values ("0.013500, 0.017135, 0.026605, 0.051747, 0.11901, 0.29905, 0.77976", \
+                        "0.013760, 0.017114, 0.026453, 0.051715, 0.11901, 0.29905, 0.77984", \
+                        "0.019245, 0.021954, 0.029274, 0.052123, 0.11902, 0.29904, 0.77985", \
+                        "0.030838, 0.034964, 0.043927, 0.062775, 0.12091, 0.29908, 0.77983", \
+                        "0.051698, 0.057959, 0.071561, 0.097989, 0.14816, 0.30291, 0.77992", \
+                        "0.088568, 0.099054, 0.12037, 0.16085, 0.23166, 0.36241, 0.78505", \
+                        "0.15543, 0.17189, 0.20680, 0.27038, 0.37888, 0.56094, 0.90602");
                 }
             }
             internal_power () {
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011133, 0.012544, 0.016253, 0.026000, 0.051828, 0.12058, 0.30252", \
-                        "0.010945, 0.012356, 0.016089, 0.025892, 0.051769, 0.12056, 0.30252", \
-                        "0.010793, 0.012189, 0.015900, 0.025714, 0.051668, 0.12051, 0.30251", \
-                        "0.010693, 0.012078, 0.015750, 0.025533, 0.051483, 0.12041, 0.30247", \
-                        "0.010628, 0.011999, 0.015656, 0.025378, 0.051291, 0.12025, 0.30247", \
-                        "0.010635, 0.011997, 0.015628, 0.025307, 0.051165, 0.12007, 0.30246", \
-                        "0.011226, 0.012516, 0.016032, 0.025569, 0.051261, 0.12004, 0.30260");
+                    values ("0.010261, 0.011681, 0.015406, 0.025149, 0.050989, 0.11974, 0.30171", \
+                        "0.010089, 0.011497, 0.015224, 0.025040, 0.050928, 0.11972, 0.30171", \
+                        "0.0099395, 0.011339, 0.015046, 0.024874, 0.050829, 0.11967, 0.30170", \
+                        "0.0098510, 0.011234, 0.014913, 0.024676, 0.050645, 0.11957, 0.30166", \
+                        "0.0097860, 0.011160, 0.014819, 0.024544, 0.050458, 0.11941, 0.30166", \
+                        "0.0098021, 0.011163, 0.014794, 0.024477, 0.050334, 0.11924, 0.30166", \
+                        "0.010437, 0.011716, 0.015216, 0.024742, 0.050430, 0.11921, 0.30180");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0012875, -0.000055771, -0.0036659, -0.013307, -0.039055, -0.10782, -0.29152", \
-                        "0.0011747, -0.00015999, -0.0037539, -0.013383, -0.039128, -0.10784, -0.29151", \
-                        "0.0010416, -0.00028709, -0.0038649, -0.013466, -0.039188, -0.10797, -0.29161", \
-                        "0.00087670, -0.00043453, -0.0039887, -0.013552, -0.039240, -0.10799, -0.29164", \
-                        "0.00079806, -0.00053588, -0.0040968, -0.013650, -0.039300, -0.10801, -0.29166", \
-                        "0.0010454, -0.00032676, -0.0039649, -0.013609, -0.039313, -0.10802, -0.29166", \
-                        "0.0021684, 0.00073090, -0.0030530, -0.012956, -0.038951, -0.10785, -0.29158");
+                    values ("0.00067507, -0.00066784, -0.0042712, -0.013924, -0.039670, -0.10845, -0.29211", \
+                        "0.00055456, -0.00076705, -0.0043663, -0.013995, -0.039739, -0.10854, -0.29219", \
+                        "0.00042002, -0.00090649, -0.0044793, -0.014073, -0.039784, -0.10858, -0.29228", \
+                        "0.00025368, -0.0010558, -0.0046054, -0.014165, -0.039851, -0.10858, -0.29225", \
+                        "0.00018500, -0.0011473, -0.0047108, -0.014262, -0.039915, -0.10862, -0.29226", \
+                        "0.00045848, -0.00091775, -0.0045623, -0.014215, -0.039919, -0.10863, -0.29227", \
+                        "0.0016187, 0.00017304, -0.0036248, -0.013544, -0.039551, -0.10846, -0.29218");
                 }
             }
             timing () {
@@ -329,46 +329,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082890, 0.098473, 0.13939, 0.24693, 0.53176, 1.2909, 3.3172", \
-                        "0.087109, 0.10278, 0.14394, 0.25198, 0.53736, 1.2968, 3.3233", \
-                        "0.099176, 0.11466, 0.15556, 0.26372, 0.54980, 1.3098, 3.3367", \
-                        "0.12599, 0.14128, 0.18192, 0.28965, 0.57588, 1.3367, 3.3641", \
-                        "0.17872, 0.19720, 0.24161, 0.34933, 0.63513, 1.3962, 3.4244", \
-                        "0.26785, 0.29452, 0.35475, 0.48347, 0.77297, 1.5340, 3.5627", \
-                        "0.41800, 0.45879, 0.54973, 0.73176, 1.0834, 1.8536, 3.8827");
+                    values ("0.074224, 0.089982, 0.13109, 0.23864, 0.52353, 1.2826, 3.3090", \
+                        "0.078592, 0.094308, 0.13559, 0.24373, 0.52917, 1.2886, 3.3151", \
+                        "0.090808, 0.10628, 0.14726, 0.25548, 0.54158, 1.3016, 3.3284", \
+                        "0.11768, 0.13302, 0.17371, 0.28149, 0.56771, 1.3285, 3.3559", \
+                        "0.16811, 0.18747, 0.23316, 0.34117, 0.62700, 1.3881, 3.4162", \
+                        "0.25223, 0.28074, 0.34358, 0.47462, 0.76485, 1.5259, 3.5546", \
+                        "0.39404, 0.43768, 0.53316, 0.71990, 1.0746, 1.8455, 3.8746");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019015, 0.022056, 0.029814, 0.049643, 0.10137, 0.23848, 0.60391", \
-                        "0.023953, 0.026930, 0.034647, 0.054468, 0.10620, 0.24330, 0.60877", \
-                        "0.034522, 0.038105, 0.046182, 0.065852, 0.11756, 0.25466, 0.62014", \
-                        "0.048773, 0.054351, 0.066870, 0.092012, 0.14406, 0.28104, 0.64642", \
-                        "0.064240, 0.073009, 0.092821, 0.13230, 0.20366, 0.34229, 0.70735", \
-                        "0.072242, 0.086212, 0.11759, 0.18040, 0.29281, 0.48140, 0.84851", \
-                        "0.047015, 0.068982, 0.11894, 0.21925, 0.39821, 0.69501, 1.1747");
+                    values ("0.017314, 0.020424, 0.028265, 0.048145, 0.099891, 0.23702, 0.60245", \
+                        "0.022315, 0.025329, 0.033101, 0.052970, 0.10472, 0.24185, 0.60733", \
+                        "0.032397, 0.036228, 0.044679, 0.064359, 0.11609, 0.25319, 0.61867", \
+                        "0.045513, 0.051462, 0.064552, 0.090356, 0.14259, 0.27958, 0.64496", \
+                        "0.059137, 0.068462, 0.089185, 0.12973, 0.20197, 0.34083, 0.70582", \
+                        "0.064232, 0.078969, 0.11188, 0.17641, 0.29019, 0.47979, 0.84706", \
+                        "0.034342, 0.057673, 0.10987, 0.21286, 0.39411, 0.69249, 1.1732");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074230, 0.094860, 0.14988, 0.29622, 0.68713, 1.7309, 4.5181", \
-                        "0.074141, 0.094859, 0.14988, 0.29637, 0.68728, 1.7310, 4.5180", \
-                        "0.074259, 0.094834, 0.14987, 0.29619, 0.68725, 1.7310, 4.5181", \
-                        "0.076129, 0.095678, 0.14991, 0.29630, 0.68728, 1.7310, 4.5182", \
-                        "0.094459, 0.11163, 0.15957, 0.29787, 0.68718, 1.7310, 4.5181", \
-                        "0.13877, 0.15841, 0.20698, 0.32926, 0.69208, 1.7310, 4.5180", \
-                        "0.22439, 0.24930, 0.30867, 0.44333, 0.76744, 1.7388, 4.5182");
+                    values ("0.063161, 0.083820, 0.13884, 0.28540, 0.67620, 1.7199, 4.5072", \
+                        "0.063159, 0.083825, 0.13885, 0.28520, 0.67626, 1.7200, 4.5070", \
+                        "0.063187, 0.083825, 0.13883, 0.28522, 0.67617, 1.7199, 4.5071", \
+                        "0.065794, 0.085198, 0.13892, 0.28520, 0.67616, 1.7199, 4.5072", \
+                        "0.084767, 0.10243, 0.14952, 0.28704, 0.67619, 1.7200, 4.5072", \
+                        "0.12770, 0.14817, 0.19747, 0.31955, 0.68137, 1.7199, 4.5072", \
+                        "0.21030, 0.23622, 0.29740, 0.43400, 0.75799, 1.7281, 4.5070");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015442, 0.019054, 0.028493, 0.053621, 0.12089, 0.30085, 0.78169", \
-                        "0.015518, 0.018945, 0.028351, 0.053596, 0.12091, 0.30088, 0.78180", \
-                        "0.020734, 0.023315, 0.030877, 0.053905, 0.12089, 0.30087, 0.78173", \
-                        "0.033119, 0.036914, 0.045496, 0.064260, 0.12262, 0.30096, 0.78173", \
-                        "0.055173, 0.060998, 0.073899, 0.099792, 0.14948, 0.30474, 0.78177", \
-                        "0.094427, 0.10371, 0.12399, 0.16296, 0.23344, 0.36356, 0.78689", \
-                        "0.16429, 0.17998, 0.21263, 0.27440, 0.38143, 0.56254, 0.90767");
+                    values ("0.013500, 0.017135, 0.026605, 0.051747, 0.11901, 0.29905, 0.77976", \
+                        "0.013760, 0.017114, 0.026453, 0.051715, 0.11901, 0.29905, 0.77984", \
+                        "0.019245, 0.021954, 0.029274, 0.052123, 0.11902, 0.29904, 0.77985", \
+                        "0.030838, 0.034964, 0.043927, 0.062775, 0.12091, 0.29908, 0.77983", \
+                        "0.051698, 0.057959, 0.071561, 0.097989, 0.14816, 0.30291, 0.77992", \
+                        "0.088568, 0.099054, 0.12037, 0.16085, 0.23166, 0.36241, 0.78505", \
+                        "0.15543, 0.17189, 0.20680, 0.27038, 0.37888, 0.56094, 0.90602");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0048458;
+            capacitance : 0.0048459;
             rise_capacitance : 0.0048461;
-            fall_capacitance : 0.0048455;
+            fall_capacitance : 0.0048456;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022807;
-            rise_capacitance : 0.0022777;
-            fall_capacitance : 0.0022836;
+            capacitance : 0.0022468;
+            rise_capacitance : 0.0022439;
+            fall_capacitance : 0.0022497;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -116,7 +116,7 @@ library ("gatelabs__lsiso_1__tt_125C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.062296;
+            max_capacitance : 0.062755;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.086508, 0.10124, 0.13863, 0.23481, 0.48727, 1.1587, 2.9505", \
-                        "0.090814, 0.10547, 0.14286, 0.23925, 0.49191, 1.1635, 2.9554", \
-                        "0.099837, 0.11439, 0.15177, 0.24853, 0.50176, 1.1738, 2.9658", \
-                        "0.11571, 0.13003, 0.16711, 0.26387, 0.51774, 1.1903, 2.9826", \
-                        "0.13937, 0.15360, 0.19040, 0.28677, 0.54072, 1.2139, 3.0068", \
-                        "0.17358, 0.18784, 0.22405, 0.31932, 0.57271, 1.2461, 3.0395", \
-                        "0.21992, 0.23499, 0.27089, 0.36429, 0.61550, 1.2880, 3.0816");
+                    values ("0.075817, 0.090740, 0.12830, 0.22439, 0.47673, 1.1481, 2.9399", \
+                        "0.080182, 0.094976, 0.13254, 0.22886, 0.48136, 1.1529, 2.9447", \
+                        "0.089238, 0.10394, 0.14145, 0.23813, 0.49119, 1.1630, 2.9550", \
+                        "0.10486, 0.11937, 0.15659, 0.25323, 0.50680, 1.1791, 2.9714", \
+                        "0.12788, 0.14233, 0.17930, 0.27563, 0.52931, 1.2022, 2.9949", \
+                        "0.16085, 0.17549, 0.21207, 0.30730, 0.56050, 1.2336, 3.0268", \
+                        "0.20476, 0.22087, 0.25761, 0.35106, 0.60211, 1.2743, 3.0676");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23678, 0.24421, 0.26080, 0.29473, 0.36445, 0.52551, 0.94370", \
-                        "0.23701, 0.24439, 0.26096, 0.29489, 0.36464, 0.52576, 0.94397", \
-                        "0.24530, 0.25271, 0.26920, 0.30310, 0.37284, 0.53395, 0.95211", \
-                        "0.26952, 0.27687, 0.29336, 0.32723, 0.39695, 0.55809, 0.97635", \
-                        "0.31007, 0.31741, 0.33388, 0.36774, 0.43749, 0.59866, 1.0170", \
-                        "0.36992, 0.37735, 0.39392, 0.42805, 0.49835, 0.66017, 1.0784", \
-                        "0.47532, 0.48283, 0.49957, 0.53400, 0.60470, 0.76703, 1.1867");
+                    values ("0.22587, 0.23370, 0.25065, 0.28462, 0.35384, 0.51437, 0.93241", \
+                        "0.22611, 0.23387, 0.25081, 0.28477, 0.35402, 0.51458, 0.93262", \
+                        "0.23451, 0.24223, 0.25911, 0.29305, 0.36229, 0.52285, 0.94099", \
+                        "0.25874, 0.26648, 0.28333, 0.31724, 0.38648, 0.54704, 0.96515", \
+                        "0.29929, 0.30702, 0.32386, 0.35776, 0.42702, 0.58763, 1.0058", \
+                        "0.35905, 0.36683, 0.38379, 0.41797, 0.48775, 0.64907, 1.0673", \
+                        "0.46442, 0.47226, 0.48940, 0.52392, 0.59419, 0.75598, 1.1756");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071959, 0.090559, 0.14036, 0.27366, 0.63042, 1.5836, 4.1290", \
-                        "0.072023, 0.090543, 0.14044, 0.27355, 0.63042, 1.5836, 4.1290", \
-                        "0.072085, 0.090708, 0.14030, 0.27357, 0.63039, 1.5836, 4.1289", \
-                        "0.072435, 0.091025, 0.14057, 0.27360, 0.63044, 1.5836, 4.1291", \
-                        "0.074378, 0.092508, 0.14156, 0.27389, 0.63045, 1.5836, 4.1291", \
-                        "0.080278, 0.096661, 0.14344, 0.27474, 0.63085, 1.5836, 4.1291", \
-                        "0.093885, 0.10776, 0.14884, 0.27550, 0.63138, 1.5841, 4.1289");
+                    values ("0.062088, 0.080796, 0.13057, 0.26368, 0.62023, 1.5736, 4.1189", \
+                        "0.062094, 0.080824, 0.13061, 0.26349, 0.62030, 1.5736, 4.1188", \
+                        "0.062140, 0.080871, 0.13062, 0.26354, 0.62037, 1.5735, 4.1190", \
+                        "0.062683, 0.081241, 0.13063, 0.26374, 0.62039, 1.5735, 4.1190", \
+                        "0.064809, 0.082891, 0.13180, 0.26411, 0.62043, 1.5736, 4.1189", \
+                        "0.071439, 0.087451, 0.13388, 0.26484, 0.62093, 1.5736, 4.1190", \
+                        "0.085729, 0.099379, 0.13977, 0.26568, 0.62130, 1.5742, 4.1192");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038480, 0.043542, 0.055797, 0.084782, 0.15709, 0.35705, 0.91338", \
-                        "0.038477, 0.043546, 0.055823, 0.084810, 0.15712, 0.35701, 0.91336", \
-                        "0.038479, 0.043574, 0.055843, 0.084776, 0.15713, 0.35700, 0.91335", \
-                        "0.038506, 0.043604, 0.055834, 0.084785, 0.15716, 0.35703, 0.91334", \
-                        "0.038535, 0.043610, 0.055873, 0.084825, 0.15717, 0.35701, 0.91325", \
-                        "0.038917, 0.044030, 0.056450, 0.085527, 0.15825, 0.35767, 0.91336", \
-                        "0.039558, 0.044705, 0.057135, 0.086275, 0.15891, 0.35894, 0.91499");
+                    values ("0.033835, 0.039081, 0.051572, 0.080513, 0.15278, 0.35294, 0.90971", \
+                        "0.033858, 0.039100, 0.051599, 0.080542, 0.15276, 0.35297, 0.90997", \
+                        "0.033868, 0.039110, 0.051625, 0.080558, 0.15279, 0.35302, 0.90986", \
+                        "0.033849, 0.039160, 0.051633, 0.080518, 0.15282, 0.35302, 0.90998", \
+                        "0.033896, 0.039169, 0.051661, 0.080581, 0.15279, 0.35304, 0.90994", \
+                        "0.034240, 0.039533, 0.052135, 0.081258, 0.15395, 0.35376, 0.91000", \
+                        "0.034850, 0.040179, 0.052888, 0.082106, 0.15461, 0.35493, 0.91173");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028750, 0.030239, 0.034051, 0.043886, 0.069769, 0.13858, 0.32102", \
-                        "0.028627, 0.030105, 0.033916, 0.043776, 0.069683, 0.13850, 0.32094", \
-                        "0.028688, 0.030145, 0.033957, 0.043850, 0.069821, 0.13868, 0.32112", \
-                        "0.029696, 0.031118, 0.034891, 0.044780, 0.070822, 0.13975, 0.32228", \
-                        "0.033038, 0.034414, 0.038129, 0.047968, 0.074016, 0.14302, 0.32567", \
-                        "0.041321, 0.042658, 0.046270, 0.055973, 0.081955, 0.15102, 0.33390", \
-                        "0.060121, 0.061407, 0.064889, 0.074401, 0.10014, 0.16910, 0.35239");
+                    values ("0.027191, 0.028660, 0.032459, 0.042281, 0.068146, 0.13695, 0.31941", \
+                        "0.027056, 0.028526, 0.032337, 0.042175, 0.068067, 0.13688, 0.31935", \
+                        "0.027146, 0.028599, 0.032404, 0.042270, 0.068236, 0.13707, 0.31957", \
+                        "0.028180, 0.029593, 0.033350, 0.043224, 0.069224, 0.13814, 0.32067", \
+                        "0.031536, 0.032906, 0.036598, 0.046412, 0.072430, 0.14142, 0.32407", \
+                        "0.039833, 0.041146, 0.044737, 0.054425, 0.080376, 0.14939, 0.33229", \
+                        "0.058608, 0.059869, 0.063331, 0.072816, 0.098534, 0.16746, 0.35073");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048822, 0.047564, 0.044174, 0.034829, 0.0092862, -0.059448, -0.24312", \
-                        "0.047509, 0.046253, 0.042853, 0.033491, 0.0079188, -0.060770, -0.24443", \
-                        "0.046490, 0.045219, 0.041809, 0.032431, 0.0068687, -0.061818, -0.24549", \
-                        "0.046324, 0.045052, 0.041622, 0.032238, 0.0066734, -0.062021, -0.24568", \
-                        "0.047270, 0.045997, 0.042559, 0.033183, 0.0076151, -0.061066, -0.24474", \
-                        "0.049890, 0.048612, 0.045165, 0.035770, 0.010220, -0.058455, -0.24206", \
-                        "0.057751, 0.056468, 0.053004, 0.043611, 0.018068, -0.050609, -0.23425");
+                    values ("0.047062, 0.045794, 0.042420, 0.033052, 0.0074999, -0.061244, -0.24492", \
+                        "0.045756, 0.044476, 0.041077, 0.031710, 0.0061274, -0.062571, -0.24624", \
+                        "0.044728, 0.043450, 0.040037, 0.030679, 0.0050937, -0.063619, -0.24728", \
+                        "0.044580, 0.043305, 0.039874, 0.030481, 0.0049068, -0.063794, -0.24748", \
+                        "0.045525, 0.044248, 0.040810, 0.031425, 0.0058533, -0.062834, -0.24650", \
+                        "0.048145, 0.046866, 0.043417, 0.034015, 0.0084500, -0.060232, -0.24385", \
+                        "0.056032, 0.054744, 0.051272, 0.041881, 0.016320, -0.052365, -0.23601");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.086508, 0.10124, 0.13863, 0.23481, 0.48727, 1.1587, 2.9505", \
-                        "0.090814, 0.10547, 0.14286, 0.23925, 0.49191, 1.1635, 2.9554", \
-                        "0.099837, 0.11439, 0.15177, 0.24853, 0.50176, 1.1738, 2.9658", \
-                        "0.11571, 0.13003, 0.16711, 0.26387, 0.51774, 1.1903, 2.9826", \
-                        "0.13937, 0.15360, 0.19040, 0.28677, 0.54072, 1.2139, 3.0068", \
-                        "0.17358, 0.18784, 0.22405, 0.31932, 0.57271, 1.2461, 3.0395", \
-                        "0.21992, 0.23499, 0.27089, 0.36429, 0.61550, 1.2880, 3.0816");
+                    values ("0.075817, 0.090740, 0.12830, 0.22439, 0.47673, 1.1481, 2.9399", \
+                        "0.080182, 0.094976, 0.13254, 0.22886, 0.48136, 1.1529, 2.9447", \
+                        "0.089238, 0.10394, 0.14145, 0.23813, 0.49119, 1.1630, 2.9550", \
+                        "0.10486, 0.11937, 0.15659, 0.25323, 0.50680, 1.1791, 2.9714", \
+                        "0.12788, 0.14233, 0.17930, 0.27563, 0.52931, 1.2022, 2.9949", \
+                        "0.16085, 0.17549, 0.21207, 0.30730, 0.56050, 1.2336, 3.0268", \
+                        "0.20476, 0.22087, 0.25761, 0.35106, 0.60211, 1.2743, 3.0676");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23678, 0.24421, 0.26080, 0.29473, 0.36445, 0.52551, 0.94370", \
-                        "0.23701, 0.24439, 0.26096, 0.29489, 0.36464, 0.52576, 0.94397", \
-                        "0.24530, 0.25271, 0.26920, 0.30310, 0.37284, 0.53395, 0.95211", \
-                        "0.26952, 0.27687, 0.29336, 0.32723, 0.39695, 0.55809, 0.97635", \
-                        "0.31007, 0.31741, 0.33388, 0.36774, 0.43749, 0.59866, 1.0170", \
-                        "0.36992, 0.37735, 0.39392, 0.42805, 0.49835, 0.66017, 1.0784", \
-                        "0.47532, 0.48283, 0.49957, 0.53400, 0.60470, 0.76703, 1.1867");
+                    values ("0.22587, 0.23370, 0.25065, 0.28462, 0.35384, 0.51437, 0.93241", \
+                        "0.22611, 0.23387, 0.25081, 0.28477, 0.35402, 0.51458, 0.93262", \
+                        "0.23451, 0.24223, 0.25911, 0.29305, 0.36229, 0.52285, 0.94099", \
+                        "0.25874, 0.26648, 0.28333, 0.31724, 0.38648, 0.54704, 0.96515", \
+                        "0.29929, 0.30702, 0.32386, 0.35776, 0.42702, 0.58763, 1.0058", \
+                        "0.35905, 0.36683, 0.38379, 0.41797, 0.48775, 0.64907, 1.0673", \
+                        "0.46442, 0.47226, 0.48940, 0.52392, 0.59419, 0.75598, 1.1756");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071959, 0.090559, 0.14036, 0.27366, 0.63042, 1.5836, 4.1290", \
-                        "0.072023, 0.090543, 0.14044, 0.27355, 0.63042, 1.5836, 4.1290", \
-                        "0.072085, 0.090708, 0.14030, 0.27357, 0.63039, 1.5836, 4.1289", \
-                        "0.072435, 0.091025, 0.14057, 0.27360, 0.63044, 1.5836, 4.1291", \
-                        "0.074378, 0.092508, 0.14156, 0.27389, 0.63045, 1.5836, 4.1291", \
-                        "0.080278, 0.096661, 0.14344, 0.27474, 0.63085, 1.5836, 4.1291", \
-                        "0.093885, 0.10776, 0.14884, 0.27550, 0.63138, 1.5841, 4.1289");
+                    values ("0.062088, 0.080796, 0.13057, 0.26368, 0.62023, 1.5736, 4.1189", \
+                        "0.062094, 0.080824, 0.13061, 0.26349, 0.62030, 1.5736, 4.1188", \
+                        "0.062140, 0.080871, 0.13062, 0.26354, 0.62037, 1.5735, 4.1190", \
+                        "0.062683, 0.081241, 0.13063, 0.26374, 0.62039, 1.5735, 4.1190", \
+                        "0.064809, 0.082891, 0.13180, 0.26411, 0.62043, 1.5736, 4.1189", \
+                        "0.071439, 0.087451, 0.13388, 0.26484, 0.62093, 1.5736, 4.1190", \
+                        "0.085729, 0.099379, 0.13977, 0.26568, 0.62130, 1.5742, 4.1192");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038480, 0.043542, 0.055797, 0.084782, 0.15709, 0.35705, 0.91338", \
-                        "0.038477, 0.043546, 0.055823, 0.084810, 0.15712, 0.35701, 0.91336", \
-                        "0.038479, 0.043574, 0.055843, 0.084776, 0.15713, 0.35700, 0.91335", \
-                        "0.038506, 0.043604, 0.055834, 0.084785, 0.15716, 0.35703, 0.91334", \
-                        "0.038535, 0.043610, 0.055873, 0.084825, 0.15717, 0.35701, 0.91325", \
-                        "0.038917, 0.044030, 0.056450, 0.085527, 0.15825, 0.35767, 0.91336", \
-                        "0.039558, 0.044705, 0.057135, 0.086275, 0.15891, 0.35894, 0.91499");
+                    values ("0.033835, 0.039081, 0.051572, 0.080513, 0.15278, 0.35294, 0.90971", \
+                        "0.033858, 0.039100, 0.051599, 0.080542, 0.15276, 0.35297, 0.90997", \
+                        "0.033868, 0.039110, 0.051625, 0.080558, 0.15279, 0.35302, 0.90986", \
+                        "0.033849, 0.039160, 0.051633, 0.080518, 0.15282, 0.35302, 0.90998", \
+                        "0.033896, 0.039169, 0.051661, 0.080581, 0.15279, 0.35304, 0.90994", \
+                        "0.034240, 0.039533, 0.052135, 0.081258, 0.15395, 0.35376, 0.91000", \
+                        "0.034850, 0.040179, 0.052888, 0.082106, 0.15461, 0.35493, 0.91173");
                 }
             }
             timing () {
@@ -253,46 +253,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.076217, 0.090015, 0.12623, 0.22123, 0.47304, 1.1442, 2.9360", \
-                        "0.079685, 0.093596, 0.13007, 0.22562, 0.47792, 1.1494, 2.9412", \
-                        "0.089079, 0.10280, 0.13913, 0.23496, 0.48787, 1.1598, 2.9519", \
-                        "0.10919, 0.12294, 0.15901, 0.25455, 0.50778, 1.1804, 2.9730", \
-                        "0.14106, 0.15909, 0.20196, 0.29999, 0.55288, 1.2259, 3.0191", \
-                        "0.19515, 0.21912, 0.27508, 0.39709, 0.66043, 1.3321, 3.1252", \
-                        "0.30215, 0.33377, 0.40730, 0.56600, 0.89233, 1.5853, 3.3741");
+                    values ("0.068586, 0.082495, 0.11883, 0.21396, 0.46576, 1.1370, 2.9287", \
+                        "0.072137, 0.086134, 0.12269, 0.21832, 0.47066, 1.1421, 2.9339", \
+                        "0.081588, 0.095378, 0.13178, 0.22762, 0.48060, 1.1526, 2.9447", \
+                        "0.10138, 0.11557, 0.15172, 0.24727, 0.50055, 1.1732, 2.9657", \
+                        "0.13064, 0.14959, 0.19376, 0.29277, 0.54563, 1.2187, 3.0118", \
+                        "0.18132, 0.20662, 0.26458, 0.38870, 0.65326, 1.3250, 3.1179", \
+                        "0.28395, 0.31733, 0.39357, 0.55527, 0.88408, 1.5782, 3.3669");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021979, 0.025455, 0.034317, 0.056974, 0.11611, 0.27290, 0.69084", \
-                        "0.026503, 0.029942, 0.038801, 0.061471, 0.12062, 0.27739, 0.69528", \
-                        "0.036877, 0.040706, 0.049568, 0.072160, 0.13131, 0.28809, 0.70607", \
-                        "0.050760, 0.056653, 0.070051, 0.097217, 0.15629, 0.31299, 0.73085", \
-                        "0.065137, 0.074118, 0.094659, 0.13661, 0.21371, 0.37084, 0.78840", \
-                        "0.072566, 0.086107, 0.11732, 0.18154, 0.30042, 0.50443, 0.92166", \
-                        "0.052700, 0.072887, 0.11970, 0.21691, 0.39848, 0.71257, 1.2326");
+                    values ("0.020053, 0.023603, 0.032556, 0.055271, 0.11442, 0.27121, 0.68915", \
+                        "0.024610, 0.028108, 0.037037, 0.059767, 0.11894, 0.27574, 0.69374", \
+                        "0.034605, 0.038690, 0.047841, 0.070459, 0.12962, 0.28644, 0.70437", \
+                        "0.047341, 0.053590, 0.067558, 0.095409, 0.15462, 0.31130, 0.72918", \
+                        "0.059963, 0.069456, 0.090907, 0.13388, 0.21192, 0.36917, 0.78672", \
+                        "0.064847, 0.079115, 0.11156, 0.17737, 0.29766, 0.50275, 0.92009", \
+                        "0.041237, 0.062475, 0.11107, 0.21060, 0.39430, 0.70994, 1.2309");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070413, 0.089353, 0.13954, 0.27340, 0.63040, 1.5836, 4.1289", \
-                        "0.070610, 0.089394, 0.13964, 0.27335, 0.63033, 1.5836, 4.1289", \
-                        "0.070583, 0.089433, 0.13972, 0.27322, 0.63026, 1.5836, 4.1290", \
-                        "0.075550, 0.092692, 0.14031, 0.27347, 0.63039, 1.5836, 4.1290", \
-                        "0.10054, 0.11700, 0.15806, 0.27943, 0.63045, 1.5837, 4.1290", \
-                        "0.14540, 0.16485, 0.21238, 0.32720, 0.64602, 1.5836, 4.1289", \
-                        "0.21804, 0.24111, 0.30027, 0.43931, 0.75408, 1.6131, 4.1289");
+                    values ("0.060355, 0.079277, 0.12956, 0.26317, 0.62033, 1.5735, 4.1190", \
+                        "0.060401, 0.079324, 0.12959, 0.26323, 0.62035, 1.5736, 4.1189", \
+                        "0.060571, 0.079247, 0.12959, 0.26333, 0.62032, 1.5735, 4.1189", \
+                        "0.066632, 0.083388, 0.13074, 0.26325, 0.62031, 1.5736, 4.1189", \
+                        "0.091446, 0.10828, 0.14981, 0.26987, 0.62030, 1.5735, 4.1190", \
+                        "0.13524, 0.15479, 0.20345, 0.31922, 0.63659, 1.5735, 4.1188", \
+                        "0.20524, 0.22897, 0.28899, 0.42962, 0.74579, 1.6037, 4.1190");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019082, 0.023246, 0.034257, 0.063625, 0.14218, 0.35212, 0.91300", \
-                        "0.018914, 0.023004, 0.034141, 0.063574, 0.14219, 0.35214, 0.91308", \
-                        "0.023803, 0.026932, 0.036120, 0.063681, 0.14219, 0.35222, 0.91300", \
-                        "0.037484, 0.041591, 0.051115, 0.073048, 0.14325, 0.35214, 0.91297", \
-                        "0.061521, 0.067495, 0.081431, 0.10990, 0.16832, 0.35445, 0.91302", \
-                        "0.10461, 0.11389, 0.13457, 0.17662, 0.25503, 0.40980, 0.91550", \
-                        "0.18460, 0.19917, 0.23110, 0.29379, 0.40893, 0.61259, 1.0266");
+                    values ("0.016854, 0.021052, 0.032091, 0.061432, 0.13999, 0.34992, 0.91076", \
+                        "0.016821, 0.020871, 0.031958, 0.061375, 0.13999, 0.34992, 0.91085", \
+                        "0.022272, 0.025244, 0.034243, 0.061532, 0.13996, 0.34995, 0.91058", \
+                        "0.035086, 0.039435, 0.049361, 0.071350, 0.14116, 0.34991, 0.91080", \
+                        "0.057928, 0.064403, 0.078897, 0.10810, 0.16637, 0.35211, 0.91070", \
+                        "0.099256, 0.10898, 0.13074, 0.17372, 0.25318, 0.40814, 0.91319", \
+                        "0.17580, 0.19173, 0.22529, 0.28964, 0.40627, 0.61099, 1.0256");
                 }
             }
             internal_power () {
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011715, 0.013122, 0.016825, 0.026562, 0.052385, 0.12115, 0.30359", \
-                        "0.011517, 0.012933, 0.016665, 0.026457, 0.052322, 0.12114, 0.30359", \
-                        "0.011353, 0.012746, 0.016468, 0.026287, 0.052247, 0.12109, 0.30359", \
-                        "0.011222, 0.012607, 0.016296, 0.026089, 0.052062, 0.12100, 0.30355", \
-                        "0.011268, 0.012628, 0.016261, 0.025967, 0.051881, 0.12086, 0.30355", \
-                        "0.012406, 0.013659, 0.017092, 0.026504, 0.052098, 0.12084, 0.30360", \
-                        "0.016648, 0.017717, 0.020771, 0.029534, 0.054218, 0.12200, 0.30428");
+                    values ("0.010840, 0.012260, 0.015974, 0.025717, 0.051544, 0.12031, 0.30278", \
+                        "0.010642, 0.012069, 0.015814, 0.025612, 0.051495, 0.12030, 0.30278", \
+                        "0.010486, 0.011889, 0.015618, 0.025444, 0.051406, 0.12025, 0.30277", \
+                        "0.010366, 0.011760, 0.015453, 0.025236, 0.051222, 0.12016, 0.30273", \
+                        "0.010432, 0.011791, 0.015423, 0.025127, 0.051044, 0.12002, 0.30273", \
+                        "0.011646, 0.012877, 0.016285, 0.025685, 0.051263, 0.12001, 0.30278", \
+                        "0.015992, 0.017026, 0.020029, 0.028751, 0.053401, 0.12117, 0.30346");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0014863, 0.00016435, -0.0034602, -0.013102, -0.038855, -0.10762, -0.29129", \
-                        "0.0013592, 0.000014465, -0.0035685, -0.013204, -0.038931, -0.10770, -0.29136", \
-                        "0.0012175, -0.00010995, -0.0036794, -0.013275, -0.038979, -0.10775, -0.29141", \
-                        "0.0011381, -0.00019299, -0.0037550, -0.013337, -0.039031, -0.10777, -0.29145", \
-                        "0.0014550, 0.000076493, -0.0035693, -0.013229, -0.038976, -0.10775, -0.29142", \
-                        "0.0029665, 0.0014955, -0.0023500, -0.012342, -0.038434, -0.10745, -0.29128", \
-                        "0.0074892, 0.0058864, 0.0017191, -0.0089275, -0.036000, -0.10598, -0.29049");
+                    values ("0.00089826, -0.00046479, -0.0040687, -0.013719, -0.039460, -0.10823, -0.29190", \
+                        "0.00075141, -0.00058166, -0.0041783, -0.013796, -0.039539, -0.10830, -0.29197", \
+                        "0.00059966, -0.00072684, -0.0042916, -0.013884, -0.039599, -0.10835, -0.29202", \
+                        "0.00052904, -0.00079886, -0.0043651, -0.013941, -0.039639, -0.10838, -0.29204", \
+                        "0.00087060, -0.00050960, -0.0041677, -0.013829, -0.039584, -0.10836, -0.29203", \
+                        "0.0024402, 0.00095725, -0.0029085, -0.012923, -0.039032, -0.10805, -0.29188", \
+                        "0.0070354, 0.0054119, 0.0012196, -0.0094672, -0.036575, -0.10658, -0.29109");
                 }
             }
             timing () {
@@ -329,46 +329,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.076217, 0.090015, 0.12623, 0.22123, 0.47304, 1.1442, 2.9360", \
-                        "0.079685, 0.093596, 0.13007, 0.22562, 0.47792, 1.1494, 2.9412", \
-                        "0.089079, 0.10280, 0.13913, 0.23496, 0.48787, 1.1598, 2.9519", \
-                        "0.10919, 0.12294, 0.15901, 0.25455, 0.50778, 1.1804, 2.9730", \
-                        "0.14106, 0.15909, 0.20196, 0.29999, 0.55288, 1.2259, 3.0191", \
-                        "0.19515, 0.21912, 0.27508, 0.39709, 0.66043, 1.3321, 3.1252", \
-                        "0.30215, 0.33377, 0.40730, 0.56600, 0.89233, 1.5853, 3.3741");
+                    values ("0.068586, 0.082495, 0.11883, 0.21396, 0.46576, 1.1370, 2.9287", \
+                        "0.072137, 0.086134, 0.12269, 0.21832, 0.47066, 1.1421, 2.9339", \
+                        "0.081588, 0.095378, 0.13178, 0.22762, 0.48060, 1.1526, 2.9447", \
+                        "0.10138, 0.11557, 0.15172, 0.24727, 0.50055, 1.1732, 2.9657", \
+                        "0.13064, 0.14959, 0.19376, 0.29277, 0.54563, 1.2187, 3.0118", \
+                        "0.18132, 0.20662, 0.26458, 0.38870, 0.65326, 1.3250, 3.1179", \
+                        "0.28395, 0.31733, 0.39357, 0.55527, 0.88408, 1.5782, 3.3669");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021979, 0.025455, 0.034317, 0.056974, 0.11611, 0.27290, 0.69084", \
-                        "0.026503, 0.029942, 0.038801, 0.061471, 0.12062, 0.27739, 0.69528", \
-                        "0.036877, 0.040706, 0.049568, 0.072160, 0.13131, 0.28809, 0.70607", \
-                        "0.050760, 0.056653, 0.070051, 0.097217, 0.15629, 0.31299, 0.73085", \
-                        "0.065137, 0.074118, 0.094659, 0.13661, 0.21371, 0.37084, 0.78840", \
-                        "0.072566, 0.086107, 0.11732, 0.18154, 0.30042, 0.50443, 0.92166", \
-                        "0.052700, 0.072887, 0.11970, 0.21691, 0.39848, 0.71257, 1.2326");
+                    values ("0.020053, 0.023603, 0.032556, 0.055271, 0.11442, 0.27121, 0.68915", \
+                        "0.024610, 0.028108, 0.037037, 0.059767, 0.11894, 0.27574, 0.69374", \
+                        "0.034605, 0.038690, 0.047841, 0.070459, 0.12962, 0.28644, 0.70437", \
+                        "0.047341, 0.053590, 0.067558, 0.095409, 0.15462, 0.31130, 0.72918", \
+                        "0.059963, 0.069456, 0.090907, 0.13388, 0.21192, 0.36917, 0.78672", \
+                        "0.064847, 0.079115, 0.11156, 0.17737, 0.29766, 0.50275, 0.92009", \
+                        "0.041237, 0.062475, 0.11107, 0.21060, 0.39430, 0.70994, 1.2309");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070413, 0.089353, 0.13954, 0.27340, 0.63040, 1.5836, 4.1289", \
-                        "0.070610, 0.089394, 0.13964, 0.27335, 0.63033, 1.5836, 4.1289", \
-                        "0.070583, 0.089433, 0.13972, 0.27322, 0.63026, 1.5836, 4.1290", \
-                        "0.075550, 0.092692, 0.14031, 0.27347, 0.63039, 1.5836, 4.1290", \
-                        "0.10054, 0.11700, 0.15806, 0.27943, 0.63045, 1.5837, 4.1290", \
-                        "0.14540, 0.16485, 0.21238, 0.32720, 0.64602, 1.5836, 4.1289", \
-                        "0.21804, 0.24111, 0.30027, 0.43931, 0.75408, 1.6131, 4.1289");
+                    values ("0.060355, 0.079277, 0.12956, 0.26317, 0.62033, 1.5735, 4.1190", \
+                        "0.060401, 0.079324, 0.12959, 0.26323, 0.62035, 1.5736, 4.1189", \
+                        "0.060571, 0.079247, 0.12959, 0.26333, 0.62032, 1.5735, 4.1189", \
+                        "0.066632, 0.083388, 0.13074, 0.26325, 0.62031, 1.5736, 4.1189", \
+                        "0.091446, 0.10828, 0.14981, 0.26987, 0.62030, 1.5735, 4.1190", \
+                        "0.13524, 0.15479, 0.20345, 0.31922, 0.63659, 1.5735, 4.1188", \
+                        "0.20524, 0.22897, 0.28899, 0.42962, 0.74579, 1.6037, 4.1190");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019082, 0.023246, 0.034257, 0.063625, 0.14218, 0.35212, 0.91300", \
-                        "0.018914, 0.023004, 0.034141, 0.063574, 0.14219, 0.35214, 0.91308", \
-                        "0.023803, 0.026932, 0.036120, 0.063681, 0.14219, 0.35222, 0.91300", \
-                        "0.037484, 0.041591, 0.051115, 0.073048, 0.14325, 0.35214, 0.91297", \
-                        "0.061521, 0.067495, 0.081431, 0.10990, 0.16832, 0.35445, 0.91302", \
-                        "0.10461, 0.11389, 0.13457, 0.17662, 0.25503, 0.40980, 0.91550", \
-                        "0.18460, 0.19917, 0.23110, 0.29379, 0.40893, 0.61259, 1.0266");
+                    values ("0.016854, 0.021052, 0.032091, 0.061432, 0.13999, 0.34992, 0.91076", \
+                        "0.016821, 0.020871, 0.031958, 0.061375, 0.13999, 0.34992, 0.91085", \
+                        "0.022272, 0.025244, 0.034243, 0.061532, 0.13996, 0.34995, 0.91058", \
+                        "0.035086, 0.039435, 0.049361, 0.071350, 0.14116, 0.34991, 0.91080", \
+                        "0.057928, 0.064403, 0.078897, 0.10810, 0.16637, 0.35211, 0.91070", \
+                        "0.099256, 0.10898, 0.13074, 0.17372, 0.25318, 0.40814, 0.91319", \
+                        "0.17580, 0.19173, 0.22529, 0.28964, 0.40627, 0.61099, 1.0256");
                 }
             }
         }

@@ -94,8 +94,8 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0046692;
-            rise_capacitance : 0.0046689;
+            capacitance : 0.0046693;
+            rise_capacitance : 0.0046691;
             fall_capacitance : 0.0046695;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021445;
-            rise_capacitance : 0.0021406;
-            fall_capacitance : 0.0021484;
+            capacitance : 0.0021142;
+            rise_capacitance : 0.0021091;
+            fall_capacitance : 0.0021193;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -116,7 +116,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.052822;
+            max_capacitance : 0.053267;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096862, 0.11488, 0.16144, 0.28228, 0.60030, 1.4466, 3.7052", \
-                        "0.10118, 0.11905, 0.16562, 0.28677, 0.60523, 1.4518, 3.7105", \
-                        "0.11077, 0.12854, 0.17506, 0.29654, 0.61573, 1.4628, 3.7217", \
-                        "0.12811, 0.14570, 0.19198, 0.31345, 0.63321, 1.4810, 3.7403", \
-                        "0.15696, 0.17445, 0.22052, 0.34168, 0.66156, 1.5101, 3.7701", \
-                        "0.20689, 0.22421, 0.26985, 0.39062, 0.71030, 1.5592, 3.8201", \
-                        "0.30439, 0.32152, 0.36644, 0.48634, 0.80530, 1.6542, 3.9158");
+                    values ("0.084128, 0.10221, 0.14882, 0.26953, 0.58735, 1.4336, 3.6922", \
+                        "0.088508, 0.10646, 0.15306, 0.27409, 0.59234, 1.4388, 3.6974", \
+                        "0.098227, 0.11604, 0.16254, 0.28388, 0.60278, 1.4497, 3.7085", \
+                        "0.11531, 0.13302, 0.17928, 0.30055, 0.62000, 1.4675, 3.7268", \
+                        "0.14361, 0.16123, 0.20730, 0.32835, 0.64787, 1.4961, 3.7559", \
+                        "0.19247, 0.21003, 0.25572, 0.37637, 0.69576, 1.5443, 3.8049", \
+                        "0.28857, 0.30614, 0.35122, 0.47110, 0.78978, 1.6384, 3.8995");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.25360, 0.26029, 0.27482, 0.30364, 0.36134, 0.49051, 0.82076", \
-                        "0.25511, 0.26181, 0.27627, 0.30511, 0.36281, 0.49200, 0.82218", \
-                        "0.26683, 0.27351, 0.28794, 0.31674, 0.37443, 0.50363, 0.83373", \
-                        "0.30017, 0.30684, 0.32128, 0.35003, 0.40770, 0.53692, 0.86712", \
-                        "0.37214, 0.37877, 0.39319, 0.42195, 0.47967, 0.60887, 0.93914", \
-                        "0.50061, 0.50728, 0.52180, 0.55075, 0.60861, 0.73784, 1.0680", \
-                        "0.72861, 0.73521, 0.74966, 0.77850, 0.83634, 0.96591, 1.2970");
+                    values ("0.24220, 0.24930, 0.26418, 0.29303, 0.35026, 0.47882, 0.80888", \
+                        "0.24378, 0.25085, 0.26569, 0.29453, 0.35177, 0.48036, 0.81026", \
+                        "0.25556, 0.26262, 0.27743, 0.30625, 0.36345, 0.49206, 0.82208", \
+                        "0.28896, 0.29598, 0.31080, 0.33957, 0.39679, 0.52538, 0.85543", \
+                        "0.36096, 0.36795, 0.38271, 0.41152, 0.46877, 0.59737, 0.92741", \
+                        "0.48927, 0.49636, 0.51122, 0.54022, 0.59766, 0.72631, 1.0564", \
+                        "0.71729, 0.72433, 0.73911, 0.76797, 0.82536, 0.95430, 1.2852");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079082, 0.10133, 0.16132, 0.32124, 0.74782, 1.8873, 4.9301", \
-                        "0.079121, 0.10139, 0.16133, 0.32125, 0.74778, 1.8872, 4.9301", \
-                        "0.079112, 0.10136, 0.16134, 0.32125, 0.74777, 1.8872, 4.9301", \
-                        "0.079290, 0.10161, 0.16136, 0.32123, 0.74787, 1.8873, 4.9299", \
-                        "0.080008, 0.10226, 0.16181, 0.32122, 0.74792, 1.8874, 4.9301", \
-                        "0.081602, 0.10329, 0.16213, 0.32176, 0.74806, 1.8873, 4.9300", \
-                        "0.087081, 0.10643, 0.16337, 0.32218, 0.74863, 1.8877, 4.9302");
+                    values ("0.067319, 0.089642, 0.14946, 0.30914, 0.73586, 1.8752, 4.9181", \
+                        "0.067399, 0.089729, 0.14942, 0.30913, 0.73588, 1.8753, 4.9180", \
+                        "0.067375, 0.089748, 0.14951, 0.30927, 0.73579, 1.8752, 4.9179", \
+                        "0.067592, 0.089916, 0.14951, 0.30930, 0.73591, 1.8753, 4.9181", \
+                        "0.068363, 0.090487, 0.15011, 0.30957, 0.73589, 1.8753, 4.9180", \
+                        "0.070297, 0.091747, 0.15051, 0.30977, 0.73612, 1.8753, 4.9181", \
+                        "0.077475, 0.095880, 0.15170, 0.31034, 0.73648, 1.8757, 4.9182");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035138, 0.039048, 0.048720, 0.071332, 0.12666, 0.27721, 0.70012", \
-                        "0.035090, 0.039131, 0.048700, 0.071383, 0.12669, 0.27718, 0.70012", \
-                        "0.035167, 0.039071, 0.048759, 0.071399, 0.12671, 0.27719, 0.70012", \
-                        "0.035147, 0.039113, 0.048777, 0.071361, 0.12670, 0.27719, 0.70009", \
-                        "0.035132, 0.039180, 0.048808, 0.071381, 0.12669, 0.27722, 0.70009", \
-                        "0.035512, 0.039563, 0.049244, 0.071870, 0.12698, 0.27729, 0.70012", \
-                        "0.035347, 0.039260, 0.048973, 0.071619, 0.12710, 0.27808, 0.70111");
+                    values ("0.030849, 0.035035, 0.044807, 0.067473, 0.12273, 0.27358, 0.69709", \
+                        "0.030916, 0.035056, 0.044832, 0.067491, 0.12274, 0.27358, 0.69710", \
+                        "0.030922, 0.035082, 0.044874, 0.067516, 0.12273, 0.27358, 0.69705", \
+                        "0.030925, 0.035012, 0.044879, 0.067518, 0.12273, 0.27358, 0.69709", \
+                        "0.030937, 0.035079, 0.044845, 0.067515, 0.12274, 0.27354, 0.69710", \
+                        "0.031235, 0.035368, 0.045276, 0.068020, 0.12308, 0.27366, 0.69706", \
+                        "0.031047, 0.035183, 0.045021, 0.067725, 0.12310, 0.27443, 0.69811");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026953, 0.028424, 0.032217, 0.042031, 0.067904, 0.13667, 0.31788", \
-                        "0.026877, 0.028336, 0.032119, 0.041969, 0.067885, 0.13666, 0.31789", \
-                        "0.026792, 0.028237, 0.032021, 0.041909, 0.067877, 0.13669, 0.31801", \
-                        "0.027372, 0.028805, 0.032570, 0.042450, 0.068472, 0.13736, 0.31872", \
-                        "0.029571, 0.030993, 0.034734, 0.044581, 0.070620, 0.13958, 0.32110", \
-                        "0.035203, 0.036598, 0.040304, 0.050109, 0.076126, 0.14515, 0.32705", \
-                        "0.048882, 0.050241, 0.053877, 0.063618, 0.089562, 0.15861, 0.34113");
+                    values ("0.025347, 0.026826, 0.030611, 0.040414, 0.066257, 0.13502, 0.31629", \
+                        "0.025279, 0.026733, 0.030521, 0.040354, 0.066241, 0.13502, 0.31630", \
+                        "0.025224, 0.026667, 0.030437, 0.040292, 0.066250, 0.13506, 0.31637", \
+                        "0.025806, 0.027233, 0.030982, 0.040849, 0.066843, 0.13570, 0.31710", \
+                        "0.027977, 0.029397, 0.033120, 0.042944, 0.068958, 0.13789, 0.31945", \
+                        "0.033559, 0.034955, 0.038650, 0.048434, 0.074423, 0.14341, 0.32533", \
+                        "0.047200, 0.048565, 0.052183, 0.061913, 0.087833, 0.15685, 0.33938");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045259, 0.044056, 0.040751, 0.031441, 0.0058736, -0.062867, -0.24655", \
-                        "0.044055, 0.042855, 0.039531, 0.030205, 0.0046385, -0.064088, -0.24777", \
-                        "0.043172, 0.041973, 0.038625, 0.029302, 0.0037338, -0.064998, -0.24867", \
-                        "0.042594, 0.041389, 0.038039, 0.028699, 0.0031225, -0.065596, -0.24927", \
-                        "0.042802, 0.041584, 0.038233, 0.028883, 0.0033218, -0.065394, -0.24905", \
-                        "0.043644, 0.042426, 0.039068, 0.029720, 0.0041499, -0.064556, -0.24822", \
-                        "0.045787, 0.044575, 0.041207, 0.031858, 0.0062837, -0.062427, -0.24610");
+                    values ("0.043548, 0.042345, 0.039045, 0.029734, 0.0041462, -0.064599, -0.24828", \
+                        "0.042343, 0.041145, 0.037830, 0.028500, 0.0029168, -0.065817, -0.24950", \
+                        "0.041465, 0.040275, 0.036937, 0.027602, 0.0020051, -0.066714, -0.25033", \
+                        "0.040900, 0.039694, 0.036354, 0.027006, 0.0014233, -0.067302, -0.25095", \
+                        "0.041109, 0.039900, 0.036546, 0.027207, 0.0016229, -0.067096, -0.25077", \
+                        "0.041957, 0.040743, 0.037391, 0.028036, 0.0024547, -0.066258, -0.24992", \
+                        "0.044103, 0.042892, 0.039525, 0.030168, 0.0045895, -0.064127, -0.24780");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096862, 0.11488, 0.16144, 0.28228, 0.60030, 1.4466, 3.7052", \
-                        "0.10118, 0.11905, 0.16562, 0.28677, 0.60523, 1.4518, 3.7105", \
-                        "0.11077, 0.12854, 0.17506, 0.29654, 0.61573, 1.4628, 3.7217", \
-                        "0.12811, 0.14570, 0.19198, 0.31345, 0.63321, 1.4810, 3.7403", \
-                        "0.15696, 0.17445, 0.22052, 0.34168, 0.66156, 1.5101, 3.7701", \
-                        "0.20689, 0.22421, 0.26985, 0.39062, 0.71030, 1.5592, 3.8201", \
-                        "0.30439, 0.32152, 0.36644, 0.48634, 0.80530, 1.6542, 3.9158");
+                    values ("0.084128, 0.10221, 0.14882, 0.26953, 0.58735, 1.4336, 3.6922", \
+                        "0.088508, 0.10646, 0.15306, 0.27409, 0.59234, 1.4388, 3.6974", \
+                        "0.098227, 0.11604, 0.16254, 0.28388, 0.60278, 1.4497, 3.7085", \
+                        "0.11531, 0.13302, 0.17928, 0.30055, 0.62000, 1.4675, 3.7268", \
+                        "0.14361, 0.16123, 0.20730, 0.32835, 0.64787, 1.4961, 3.7559", \
+                        "0.19247, 0.21003, 0.25572, 0.37637, 0.69576, 1.5443, 3.8049", \
+                        "0.28857, 0.30614, 0.35122, 0.47110, 0.78978, 1.6384, 3.8995");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.25360, 0.26029, 0.27482, 0.30364, 0.36134, 0.49051, 0.82076", \
-                        "0.25511, 0.26181, 0.27627, 0.30511, 0.36281, 0.49200, 0.82218", \
-                        "0.26683, 0.27351, 0.28794, 0.31674, 0.37443, 0.50363, 0.83373", \
-                        "0.30017, 0.30684, 0.32128, 0.35003, 0.40770, 0.53692, 0.86712", \
-                        "0.37214, 0.37877, 0.39319, 0.42195, 0.47967, 0.60887, 0.93914", \
-                        "0.50061, 0.50728, 0.52180, 0.55075, 0.60861, 0.73784, 1.0680", \
-                        "0.72861, 0.73521, 0.74966, 0.77850, 0.83634, 0.96591, 1.2970");
+                    values ("0.24220, 0.24930, 0.26418, 0.29303, 0.35026, 0.47882, 0.80888", \
+                        "0.24378, 0.25085, 0.26569, 0.29453, 0.35177, 0.48036, 0.81026", \
+                        "0.25556, 0.26262, 0.27743, 0.30625, 0.36345, 0.49206, 0.82208", \
+                        "0.28896, 0.29598, 0.31080, 0.33957, 0.39679, 0.52538, 0.85543", \
+                        "0.36096, 0.36795, 0.38271, 0.41152, 0.46877, 0.59737, 0.92741", \
+                        "0.48927, 0.49636, 0.51122, 0.54022, 0.59766, 0.72631, 1.0564", \
+                        "0.71729, 0.72433, 0.73911, 0.76797, 0.82536, 0.95430, 1.2852");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079082, 0.10133, 0.16132, 0.32124, 0.74782, 1.8873, 4.9301", \
-                        "0.079121, 0.10139, 0.16133, 0.32125, 0.74778, 1.8872, 4.9301", \
-                        "0.079112, 0.10136, 0.16134, 0.32125, 0.74777, 1.8872, 4.9301", \
-                        "0.079290, 0.10161, 0.16136, 0.32123, 0.74787, 1.8873, 4.9299", \
-                        "0.080008, 0.10226, 0.16181, 0.32122, 0.74792, 1.8874, 4.9301", \
-                        "0.081602, 0.10329, 0.16213, 0.32176, 0.74806, 1.8873, 4.9300", \
-                        "0.087081, 0.10643, 0.16337, 0.32218, 0.74863, 1.8877, 4.9302");
+                    values ("0.067319, 0.089642, 0.14946, 0.30914, 0.73586, 1.8752, 4.9181", \
+                        "0.067399, 0.089729, 0.14942, 0.30913, 0.73588, 1.8753, 4.9180", \
+                        "0.067375, 0.089748, 0.14951, 0.30927, 0.73579, 1.8752, 4.9179", \
+                        "0.067592, 0.089916, 0.14951, 0.30930, 0.73591, 1.8753, 4.9181", \
+                        "0.068363, 0.090487, 0.15011, 0.30957, 0.73589, 1.8753, 4.9180", \
+                        "0.070297, 0.091747, 0.15051, 0.30977, 0.73612, 1.8753, 4.9181", \
+                        "0.077475, 0.095880, 0.15170, 0.31034, 0.73648, 1.8757, 4.9182");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035138, 0.039048, 0.048720, 0.071332, 0.12666, 0.27721, 0.70012", \
-                        "0.035090, 0.039131, 0.048700, 0.071383, 0.12669, 0.27718, 0.70012", \
-                        "0.035167, 0.039071, 0.048759, 0.071399, 0.12671, 0.27719, 0.70012", \
-                        "0.035147, 0.039113, 0.048777, 0.071361, 0.12670, 0.27719, 0.70009", \
-                        "0.035132, 0.039180, 0.048808, 0.071381, 0.12669, 0.27722, 0.70009", \
-                        "0.035512, 0.039563, 0.049244, 0.071870, 0.12698, 0.27729, 0.70012", \
-                        "0.035347, 0.039260, 0.048973, 0.071619, 0.12710, 0.27808, 0.70111");
+                    values ("0.030849, 0.035035, 0.044807, 0.067473, 0.12273, 0.27358, 0.69709", \
+                        "0.030916, 0.035056, 0.044832, 0.067491, 0.12274, 0.27358, 0.69710", \
+                        "0.030922, 0.035082, 0.044874, 0.067516, 0.12273, 0.27358, 0.69705", \
+                        "0.030925, 0.035012, 0.044879, 0.067518, 0.12273, 0.27358, 0.69709", \
+                        "0.030937, 0.035079, 0.044845, 0.067515, 0.12274, 0.27354, 0.69710", \
+                        "0.031235, 0.035368, 0.045276, 0.068020, 0.12308, 0.27366, 0.69706", \
+                        "0.031047, 0.035183, 0.045021, 0.067725, 0.12310, 0.27443, 0.69811");
                 }
             }
             timing () {
@@ -253,46 +253,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.089159, 0.10655, 0.15220, 0.27207, 0.58962, 1.4357, 3.6943", \
-                        "0.093996, 0.11128, 0.15704, 0.27747, 0.59570, 1.4423, 3.7010", \
-                        "0.10780, 0.12489, 0.17031, 0.29074, 0.60959, 1.4569, 3.7160", \
-                        "0.13908, 0.15613, 0.20120, 0.32110, 0.63993, 1.4880, 3.7478", \
-                        "0.20623, 0.22528, 0.27138, 0.39102, 0.70930, 1.5574, 3.8181", \
-                        "0.33299, 0.35925, 0.41953, 0.55193, 0.87066, 1.7185, 3.9795", \
-                        "0.56222, 0.60455, 0.69715, 0.87984, 1.2414, 2.0915, 4.3528");
+                    values ("0.079585, 0.097104, 0.14293, 0.26285, 0.58044, 1.4266, 3.6851", \
+                        "0.084485, 0.10191, 0.14775, 0.26827, 0.58653, 1.4331, 3.6918", \
+                        "0.098462, 0.11562, 0.16110, 0.28156, 0.60046, 1.4478, 3.7069", \
+                        "0.12990, 0.14688, 0.19204, 0.31199, 0.63081, 1.4788, 3.7386", \
+                        "0.19537, 0.21520, 0.26231, 0.38196, 0.70027, 1.5483, 3.8089", \
+                        "0.31755, 0.34571, 0.40828, 0.54277, 0.86165, 1.7094, 3.9704", \
+                        "0.53680, 0.58287, 0.68030, 0.86787, 1.2322, 2.0825, 4.3438");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017067, 0.019800, 0.026790, 0.044654, 0.091280, 0.21493, 0.54462", \
-                        "0.022274, 0.024925, 0.031842, 0.049684, 0.096307, 0.21996, 0.54963", \
-                        "0.032815, 0.036210, 0.043835, 0.061508, 0.10809, 0.23172, 0.56137", \
-                        "0.047430, 0.052671, 0.064500, 0.088169, 0.13554, 0.25903, 0.58859", \
-                        "0.064988, 0.073349, 0.092054, 0.12918, 0.19612, 0.32243, 0.65163", \
-                        "0.079000, 0.092600, 0.12276, 0.18221, 0.28759, 0.46424, 0.79768", \
-                        "0.065329, 0.088026, 0.13833, 0.23585, 0.40526, 0.68313, 1.1320");
+                    values ("0.015533, 0.018328, 0.025388, 0.043301, 0.089947, 0.21361, 0.54329", \
+                        "0.020815, 0.023490, 0.030447, 0.048330, 0.094977, 0.21863, 0.54830", \
+                        "0.030778, 0.034417, 0.042416, 0.060160, 0.10676, 0.23039, 0.56006", \
+                        "0.044277, 0.049941, 0.062310, 0.086599, 0.13420, 0.25770, 0.58728", \
+                        "0.060048, 0.069022, 0.088622, 0.12676, 0.19454, 0.32110, 0.65029", \
+                        "0.071034, 0.085554, 0.11727, 0.17839, 0.28513, 0.46270, 0.79635", \
+                        "0.051964, 0.076392, 0.12927, 0.22968, 0.40140, 0.68075, 1.1305");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.078726, 0.10121, 0.16118, 0.32112, 0.74784, 1.8874, 4.9300", \
-                        "0.078713, 0.10121, 0.16119, 0.32116, 0.74779, 1.8873, 4.9301", \
-                        "0.078715, 0.10121, 0.16125, 0.32119, 0.74789, 1.8873, 4.9301", \
-                        "0.079105, 0.10134, 0.16124, 0.32104, 0.74787, 1.8874, 4.9301", \
-                        "0.091871, 0.11142, 0.16604, 0.32104, 0.74779, 1.8873, 4.9301", \
-                        "0.12961, 0.15058, 0.20251, 0.33992, 0.74835, 1.8873, 4.9300", \
-                        "0.21179, 0.23681, 0.29631, 0.43453, 0.79472, 1.8878, 4.9302");
+                    values ("0.066543, 0.089032, 0.14908, 0.30917, 0.73587, 1.8753, 4.9180", \
+                        "0.066498, 0.089120, 0.14921, 0.30907, 0.73575, 1.8752, 4.9181", \
+                        "0.066589, 0.089081, 0.14913, 0.30916, 0.73575, 1.8753, 4.9181", \
+                        "0.067480, 0.089342, 0.14925, 0.30907, 0.73584, 1.8753, 4.9181", \
+                        "0.081599, 0.10084, 0.15490, 0.30928, 0.73591, 1.8753, 4.9179", \
+                        "0.11829, 0.13963, 0.19235, 0.32913, 0.73659, 1.8754, 4.9181", \
+                        "0.19727, 0.22400, 0.28483, 0.42454, 0.78412, 1.8759, 4.9182");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013222, 0.016432, 0.024856, 0.047216, 0.10714, 0.26757, 0.69618", \
-                        "0.013514, 0.016456, 0.024685, 0.047185, 0.10715, 0.26757, 0.69630", \
-                        "0.018817, 0.021184, 0.027666, 0.047654, 0.10715, 0.26756, 0.69624", \
-                        "0.029942, 0.033542, 0.041668, 0.058423, 0.10931, 0.26763, 0.69620", \
-                        "0.049963, 0.055403, 0.067538, 0.092022, 0.13728, 0.27285, 0.69621", \
-                        "0.086447, 0.095353, 0.11437, 0.15071, 0.21614, 0.33364, 0.70312", \
-                        "0.15541, 0.16994, 0.20009, 0.25637, 0.35470, 0.52281, 0.83103");
+                    values ("0.011487, 0.014726, 0.023174, 0.045548, 0.10548, 0.26589, 0.69446", \
+                        "0.012004, 0.014886, 0.022996, 0.045507, 0.10548, 0.26589, 0.69459", \
+                        "0.017331, 0.019944, 0.026313, 0.046103, 0.10547, 0.26588, 0.69446", \
+                        "0.027786, 0.031679, 0.040233, 0.057265, 0.10788, 0.26592, 0.69455", \
+                        "0.046525, 0.052502, 0.065335, 0.090393, 0.13593, 0.27106, 0.69458", \
+                        "0.081300, 0.090556, 0.11070, 0.14834, 0.21463, 0.33264, 0.70131", \
+                        "0.14717, 0.16251, 0.19488, 0.25289, 0.35237, 0.52143, 0.82981");
                 }
             }
             internal_power () {
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010721, 0.012126, 0.015839, 0.025592, 0.051426, 0.12016, 0.30139", \
-                        "0.010538, 0.011942, 0.015678, 0.025468, 0.051361, 0.12013, 0.30138", \
-                        "0.010402, 0.011769, 0.015492, 0.025309, 0.051239, 0.12008, 0.30137", \
-                        "0.010309, 0.011692, 0.015368, 0.025116, 0.051064, 0.11997, 0.30136", \
-                        "0.010254, 0.011624, 0.015275, 0.024988, 0.050886, 0.11981, 0.30134", \
-                        "0.010216, 0.011579, 0.015219, 0.024907, 0.050763, 0.11963, 0.30136", \
-                        "0.010193, 0.011554, 0.015185, 0.024862, 0.050686, 0.11953, 0.30154");
+                    values ("0.0098427, 0.011263, 0.014991, 0.024745, 0.050590, 0.11933, 0.30059", \
+                        "0.0096737, 0.011095, 0.014844, 0.024624, 0.050520, 0.11930, 0.30059", \
+                        "0.0095521, 0.010946, 0.014665, 0.024449, 0.050413, 0.11924, 0.30058", \
+                        "0.0094721, 0.010854, 0.014531, 0.024288, 0.050226, 0.11913, 0.30054", \
+                        "0.0094177, 0.010790, 0.014445, 0.024158, 0.050053, 0.11898, 0.30055", \
+                        "0.0093797, 0.010746, 0.014388, 0.024078, 0.049933, 0.11881, 0.30057", \
+                        "0.0093624, 0.010723, 0.014355, 0.024034, 0.049859, 0.11871, 0.30075");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0011141, -0.00023037, -0.0038413, -0.013485, -0.039234, -0.10801, -0.29168", \
-                        "0.0010244, -0.00031738, -0.0039097, -0.013548, -0.039301, -0.10806, -0.29174", \
-                        "0.00090516, -0.00042719, -0.0040021, -0.013619, -0.039350, -0.10812, -0.29179", \
-                        "0.00074384, -0.00057291, -0.0041300, -0.013700, -0.039401, -0.10816, -0.29181", \
-                        "0.00057316, -0.00074902, -0.0042871, -0.013825, -0.039475, -0.10819, -0.29183", \
-                        "0.00049662, -0.00083945, -0.0044096, -0.013960, -0.039581, -0.10824, -0.29186", \
-                        "0.00061484, -0.00074602, -0.0043637, -0.013994, -0.039671, -0.10832, -0.29190");
+                    values ("0.00049914, -0.00084402, -0.0044524, -0.014098, -0.039847, -0.10861, -0.29228", \
+                        "0.00039836, -0.00093306, -0.0045246, -0.014162, -0.039914, -0.10867, -0.29236", \
+                        "0.00028207, -0.0010479, -0.0046234, -0.014233, -0.039974, -0.10873, -0.29245", \
+                        "0.00011820, -0.0011975, -0.0047492, -0.014317, -0.040014, -0.10875, -0.29243", \
+                        "-0.000050110, -0.0013663, -0.0049096, -0.014442, -0.040088, -0.10880, -0.29243", \
+                        "-0.00011636, -0.0014516, -0.0050217, -0.014571, -0.040191, -0.10886, -0.29247", \
+                        "0.000018862, -0.0013440, -0.0049646, -0.014600, -0.040280, -0.10893, -0.29251");
                 }
             }
             timing () {
@@ -329,46 +329,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.089159, 0.10655, 0.15220, 0.27207, 0.58962, 1.4357, 3.6943", \
-                        "0.093996, 0.11128, 0.15704, 0.27747, 0.59570, 1.4423, 3.7010", \
-                        "0.10780, 0.12489, 0.17031, 0.29074, 0.60959, 1.4569, 3.7160", \
-                        "0.13908, 0.15613, 0.20120, 0.32110, 0.63993, 1.4880, 3.7478", \
-                        "0.20623, 0.22528, 0.27138, 0.39102, 0.70930, 1.5574, 3.8181", \
-                        "0.33299, 0.35925, 0.41953, 0.55193, 0.87066, 1.7185, 3.9795", \
-                        "0.56222, 0.60455, 0.69715, 0.87984, 1.2414, 2.0915, 4.3528");
+                    values ("0.079585, 0.097104, 0.14293, 0.26285, 0.58044, 1.4266, 3.6851", \
+                        "0.084485, 0.10191, 0.14775, 0.26827, 0.58653, 1.4331, 3.6918", \
+                        "0.098462, 0.11562, 0.16110, 0.28156, 0.60046, 1.4478, 3.7069", \
+                        "0.12990, 0.14688, 0.19204, 0.31199, 0.63081, 1.4788, 3.7386", \
+                        "0.19537, 0.21520, 0.26231, 0.38196, 0.70027, 1.5483, 3.8089", \
+                        "0.31755, 0.34571, 0.40828, 0.54277, 0.86165, 1.7094, 3.9704", \
+                        "0.53680, 0.58287, 0.68030, 0.86787, 1.2322, 2.0825, 4.3438");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017067, 0.019800, 0.026790, 0.044654, 0.091280, 0.21493, 0.54462", \
-                        "0.022274, 0.024925, 0.031842, 0.049684, 0.096307, 0.21996, 0.54963", \
-                        "0.032815, 0.036210, 0.043835, 0.061508, 0.10809, 0.23172, 0.56137", \
-                        "0.047430, 0.052671, 0.064500, 0.088169, 0.13554, 0.25903, 0.58859", \
-                        "0.064988, 0.073349, 0.092054, 0.12918, 0.19612, 0.32243, 0.65163", \
-                        "0.079000, 0.092600, 0.12276, 0.18221, 0.28759, 0.46424, 0.79768", \
-                        "0.065329, 0.088026, 0.13833, 0.23585, 0.40526, 0.68313, 1.1320");
+                    values ("0.015533, 0.018328, 0.025388, 0.043301, 0.089947, 0.21361, 0.54329", \
+                        "0.020815, 0.023490, 0.030447, 0.048330, 0.094977, 0.21863, 0.54830", \
+                        "0.030778, 0.034417, 0.042416, 0.060160, 0.10676, 0.23039, 0.56006", \
+                        "0.044277, 0.049941, 0.062310, 0.086599, 0.13420, 0.25770, 0.58728", \
+                        "0.060048, 0.069022, 0.088622, 0.12676, 0.19454, 0.32110, 0.65029", \
+                        "0.071034, 0.085554, 0.11727, 0.17839, 0.28513, 0.46270, 0.79635", \
+                        "0.051964, 0.076392, 0.12927, 0.22968, 0.40140, 0.68075, 1.1305");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.078726, 0.10121, 0.16118, 0.32112, 0.74784, 1.8874, 4.9300", \
-                        "0.078713, 0.10121, 0.16119, 0.32116, 0.74779, 1.8873, 4.9301", \
-                        "0.078715, 0.10121, 0.16125, 0.32119, 0.74789, 1.8873, 4.9301", \
-                        "0.079105, 0.10134, 0.16124, 0.32104, 0.74787, 1.8874, 4.9301", \
-                        "0.091871, 0.11142, 0.16604, 0.32104, 0.74779, 1.8873, 4.9301", \
-                        "0.12961, 0.15058, 0.20251, 0.33992, 0.74835, 1.8873, 4.9300", \
-                        "0.21179, 0.23681, 0.29631, 0.43453, 0.79472, 1.8878, 4.9302");
+                    values ("0.066543, 0.089032, 0.14908, 0.30917, 0.73587, 1.8753, 4.9180", \
+                        "0.066498, 0.089120, 0.14921, 0.30907, 0.73575, 1.8752, 4.9181", \
+                        "0.066589, 0.089081, 0.14913, 0.30916, 0.73575, 1.8753, 4.9181", \
+                        "0.067480, 0.089342, 0.14925, 0.30907, 0.73584, 1.8753, 4.9181", \
+                        "0.081599, 0.10084, 0.15490, 0.30928, 0.73591, 1.8753, 4.9179", \
+                        "0.11829, 0.13963, 0.19235, 0.32913, 0.73659, 1.8754, 4.9181", \
+                        "0.19727, 0.22400, 0.28483, 0.42454, 0.78412, 1.8759, 4.9182");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013222, 0.016432, 0.024856, 0.047216, 0.10714, 0.26757, 0.69618", \
-                        "0.013514, 0.016456, 0.024685, 0.047185, 0.10715, 0.26757, 0.69630", \
-                        "0.018817, 0.021184, 0.027666, 0.047654, 0.10715, 0.26756, 0.69624", \
-                        "0.029942, 0.033542, 0.041668, 0.058423, 0.10931, 0.26763, 0.69620", \
-                        "0.049963, 0.055403, 0.067538, 0.092022, 0.13728, 0.27285, 0.69621", \
-                        "0.086447, 0.095353, 0.11437, 0.15071, 0.21614, 0.33364, 0.70312", \
-                        "0.15541, 0.16994, 0.20009, 0.25637, 0.35470, 0.52281, 0.83103");
+                    values ("0.011487, 0.014726, 0.023174, 0.045548, 0.10548, 0.26589, 0.69446", \
+                        "0.012004, 0.014886, 0.022996, 0.045507, 0.10548, 0.26589, 0.69459", \
+                        "0.017331, 0.019944, 0.026313, 0.046103, 0.10547, 0.26588, 0.69446", \
+                        "0.027786, 0.031679, 0.040233, 0.057265, 0.10788, 0.26592, 0.69455", \
+                        "0.046525, 0.052502, 0.065335, 0.090393, 0.13593, 0.27106, 0.69458", \
+                        "0.081300, 0.090556, 0.11070, 0.14834, 0.21463, 0.33264, 0.70131", \
+                        "0.14717, 0.16251, 0.19488, 0.25289, 0.35237, 0.52143, 0.82981");
                 }
             }
         }
