@@ -17,7 +17,7 @@ checked at ss -40 C.
 | xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.35 / 0.50 (A->XN rise / B->X rise; 0.36 / 0.51 with the maze routing, 0.35 / 0.92 before the ss -40 C fix) | full at both corners |
 | ha_1 | 12 | 11 | <= 10 (missed: the 10-site redraw below was not taken) | 0.35 / 0.51 | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
-| fa16_1 | 17 (15 + the A.B stack on H) | 16 | <= 16 | still in `wip/fa16_1`: switches at ss 27 C now, but SUM's rise misses the window at ss -40 C with 181 fF (see "fa16_1 at ss -40 C" below) | full at tt 27 C and ss 125 C (grader sim) |
+| fa16_1 | 18 (15 + the A.B stack on H + a second finger of the H inverter's pfet) | 16 | <= 16 | 0.70 / 1.03 (A->SUM rise); characterizes at all nine corners (see "fa16_1 at ss -40 C" below) | full at tt 27 C and ss 125 C (grader sim) |
 | fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 | not characterized yet | full at both corners (grader sim) |
 | fa28_2 | 28 (both inverters in two fingers) | 18 | <= 18 | not characterized yet | full at both corners (grader sim) |
 
@@ -132,7 +132,7 @@ characterizes the three cells at ss_n40C_1v60 with 3x3 tables (fastest slew; 0.5
 and 181 fF) on every `make test`; on the cells as first drawn it failed for all three
 (xnx8_1 A->X at 9.5 fF, ha_1 A->COUT at 0.5 fF, cplsum_1 CIN->S at 181 fF).
 
-## fa16_1 at ss -40 C: the stack fix, and what is still open
+## fa16_1 at ss -40 C: the stack fix, and the second pfet finger
 
 The withdrawn fa16_1 (15 devices, 14 sites) failed characterization at ss_n40C_1v60 first at
 A->COUT (rise, `!A&B&!CIN`, smallest load): when A = B = 1, HN rises through the pass
@@ -159,7 +159,7 @@ passes; carry-select cut, missing contact and skeleton fail LVS; the met1 island
 both DRCs), with their coordinates moved to the new layout.
 
 Characterized in all nine corners (7x7 tables, into `build/`, not committed), eight pass,
-ss 27 C among them. **ss -40 C still fails**, on a second, independent weakness:
+ss 27 C among them. **ss -40 C still failed**, on a second, independent weakness:
 A->SUM rise in `!A&!B&!CIN` at the largest load (181 fF) does not reach 80 % inside the
 window. SUM then rises through two hvt pfets in series (the H inverter's pfet and the
 SUM inverter's pfet, whose source is H). SUM rise 000->100 at 181 fF, ss -40 C, time from
@@ -185,8 +185,29 @@ under `strip p w=0.64 : HN B ~M A VPWR HN H CIN SUM H CIN HN COUT H A . . . . . 
 (the p strip's first run carries one finger of each inverter pfet, the second run the
 feedback pfet and the other fingers). It did not route in 120 trials (60 orders at
 `met1=10 bend=30` and at `met1=2 bend=30`); the other placements of that width, or one
-more site for routing room, are the next thing to try. That is what is left before
-fa16_1 can return.
+more site for routing room, are the next thing to try. That was what was left before
+fa16_1 could return.
+
+**Fixed by a second finger of the H inverter's pfet only.** The p strip leaves columns
+10-16 free, and columns 10-11 carry no n gate, so the H inverter's pfet gets its second
+finger there at no cost in width: `... HN H@0.42 VPWR HN H . . . . . A ...` (gate HN, drain
+H, sharing VPWR with the feedback pfet); the SUM inverter's pfet stays at 0.64 um. On the
+schematic (`.cdl` widths, no parasitics; ss -40 C 1.60 V, 20 ps A edge, 181 fF on both
+outputs) SUM 000->100 reaches 80 % after 16.4 ns (drawn), 12.5 ns (0.80 / 0.80), 11.8 ns
+(H pfet two fingers, SUM pfet 0.64), 10.1 ns (two fingers / 0.80) and 8.0 ns (two fingers
+each), following the extracted numbers above within 0.4 ns. A search over net orders
+(403 tries, `met1=10`, `5` or `2` with `bend=30`) routed 4; `order A H COUT CIN B HN SUM`
+at `met1=10 bend=30` is taken. The cell stays 16 sites (7.36 um), signs off (`gatelabs
+signoff cells/fa16_1`: Magic `drc(full)` 0 and kit deck 0 between taps and in the array,
+abutment screen 0 of 1772 junctions and pair layouts 0 / 0, LVS unique, XOR unique) and
+characterizes at all nine corners (`gatelabs characterize cells/fa16_1 --all-corners`,
+9 of 9 jobs ok, 466 s on 8 threads). At ss -40 C the A->SUM rise in `!B&!CIN` at 181 fF is
+now 8.9 ns (fastest input slew) to 9.7 ns (slowest). The price is one more pfet gate on
+HN: the worst datasheet delays rose by about 5 % (A->SUM rise 0.671 -> 0.700 ns at tt,
+0.985 -> 1.028 ns at ss 125 C), while CIN->SUM rise fell (0.349 -> 0.277 ns at tt, the
+new route). Its lab's grader cases kept their coordinates (the placement only gained
+columns 10-11 of the p strip; the met1 wire at y 1.97-2.11 under the `m1_spacing` island
+is still routed) and grade as their manifest says.
 
 A router gap seen on the way: order `B H A CIN COUT HN SUM` at `met1=10 bend=30` routes
 without a router error, yet the layout has li.3 (li1 spacing) x4 in Magic and x2 in the
