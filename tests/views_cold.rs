@@ -11,9 +11,9 @@ use std::path::PathBuf;
 mod views_support;
 use views_support::root;
 
-/// The cells whose internal nodes swing only to VDD - Vtn before restoration (ha_1 as first
-/// drawn; its 10-site redraw passes full-swing signals but keeps pass outputs).
-const PASS_CELLS: [&str; 3] = ["xnx8_1", "ha_1", "cplsum_1"];
+/// The cells whose internal nodes swing only to VDD - Vtn before restoration (fa16_1's H/HN
+/// module; its SUM also rises through two series pfets, which missed the window here).
+const PASS_CELLS: [&str; 4] = ["xnx8_1", "ha_1", "cplsum_1", "fa16_1"];
 
 #[test]
 fn pass_cells_characterize_at_ss_cold() {
