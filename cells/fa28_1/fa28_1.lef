@@ -246,6 +246,8 @@ MACRO gatelabs__fa28_1
             RECT 4.995 2.295 5.165 2.805 ;
             RECT 4.995 2.635 7.085 2.805 ;
             RECT 6.915 2.295 7.085 2.805 ;
+            RECT 0.315 0.850 0.485 1.020 ;
+            RECT 0.315 1.700 0.485 1.870 ;
             RECT 0.435 1.105 0.605 1.195 ;
             RECT 0.365 1.195 0.435 1.445 ;
             RECT 0.365 1.275 0.435 1.525 ;

@@ -61,6 +61,7 @@ MACRO gatelabs__fa28_2
                 RECT 3.570 0.780 5.630 0.920 ;
                 RECT 2.805 1.215 3.035 1.505 ;
                 RECT 5.415 0.735 5.705 0.965 ;
+                RECT 2.970 0.695 3.110 0.835 ;
         END
     END B
     PIN CIN
@@ -108,6 +109,7 @@ MACRO gatelabs__fa28_2
                 RECT 1.410 2.140 1.790 2.280 ;
                 RECT 1.335 0.735 1.625 0.965 ;
                 RECT 1.575 2.095 1.865 2.325 ;
+                RECT 1.290 2.055 1.430 2.195 ;
                 RECT 1.310 0.780 1.335 0.965 ;
                 RECT 1.550 2.095 1.575 2.110 ;
                 RECT 1.550 2.095 1.575 2.280 ;
@@ -262,6 +264,7 @@ MACRO gatelabs__fa28_2
             RECT 5.475 2.295 5.645 2.805 ;
             RECT 5.475 2.635 7.565 2.805 ;
             RECT 7.395 2.295 7.565 2.805 ;
+            RECT 6.075 2.210 6.245 2.380 ;
             RECT 6.365 2.135 6.435 2.295 ;
             RECT 6.365 2.135 6.435 2.465 ;
             RECT 0.605 1.195 0.675 1.445 ;
@@ -307,6 +310,7 @@ MACRO gatelabs__fa28_2
             RECT 5.895 2.095 6.185 2.325 ;
             RECT 3.735 1.415 4.025 1.645 ;
             RECT 3.045 1.725 3.275 2.015 ;
+            RECT 6.090 0.695 6.230 0.835 ;
             RECT 2.510 0.440 2.535 0.625 ;
             RECT 2.510 2.095 2.535 2.280 ;
             RECT 2.510 0.610 2.535 0.625 ;

@@ -80,7 +80,9 @@ MACRO gatelabs__ha_1
                 RECT 0.195 2.125 0.365 2.295 ;
                 RECT 2.115 1.615 2.285 1.785 ;
                 RECT 3.315 1.785 3.485 1.955 ;
+                RECT 1.995 1.485 2.165 1.655 ;
                 RECT 2.045 1.275 2.115 1.525 ;
+                RECT 1.995 1.445 2.165 1.485 ;
             LAYER met1 ;
                 RECT 0.690 0.440 0.830 2.280 ;
                 RECT 0.210 2.140 0.830 2.280 ;

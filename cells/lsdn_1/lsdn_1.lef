@@ -95,8 +95,10 @@ MACRO gatelabs__lsdn_1
             RECT 2.835 0.595 3.005 0.765 ;
             RECT 3.795 0.935 3.965 1.105 ;
             RECT 3.555 -0.085 3.725 0.425 ;
+            RECT 2.955 0.505 3.125 0.675 ;
             RECT 3.005 0.255 3.075 0.585 ;
             RECT 3.005 1.455 3.075 2.125 ;
+            RECT 2.955 0.425 3.125 0.505 ;
         LAYER met1 ;
             RECT 3.480 1.800 3.800 2.120 ;
             RECT 3.000 3.100 3.320 3.420 ;

@@ -31,6 +31,7 @@ MACRO gatelabs__mux2i_1
                 RECT 1.650 1.970 1.790 2.280 ;
                 RECT 3.255 0.395 3.545 0.625 ;
                 RECT 1.575 2.095 1.865 2.325 ;
+                RECT 1.770 1.885 1.910 2.025 ;
         END
     END A0
     PIN A1
@@ -61,6 +62,7 @@ MACRO gatelabs__mux2i_1
                 RECT 2.355 1.105 2.525 1.445 ;
                 RECT 1.395 1.105 1.565 1.275 ;
                 RECT 2.355 1.105 2.525 1.275 ;
+                RECT 1.275 1.190 1.445 1.360 ;
                 RECT 1.085 1.195 1.155 1.445 ;
                 RECT 1.085 1.195 1.155 1.275 ;
             LAYER met1 ;
@@ -152,6 +154,7 @@ MACRO gatelabs__mux2i_1
             RECT 1.155 0.425 1.325 0.595 ;
             RECT 1.155 2.125 1.325 2.295 ;
             RECT 2.835 1.445 3.005 1.615 ;
+            RECT 0.315 0.850 0.485 1.020 ;
             RECT 0.435 1.105 0.605 1.195 ;
             RECT 0.365 1.195 0.435 1.445 ;
             RECT 0.365 1.105 0.435 1.195 ;
@@ -170,6 +173,7 @@ MACRO gatelabs__mux2i_1
             RECT 1.095 0.395 1.385 0.625 ;
             RECT 1.095 2.095 1.385 2.325 ;
             RECT 2.775 1.415 3.065 1.645 ;
+            RECT 0.810 1.545 0.950 1.685 ;
             RECT 1.070 0.440 1.095 0.625 ;
         LAYER mcon ;
             RECT 0.195 0.425 0.365 0.595 ;

@@ -104,9 +104,12 @@ MACRO gatelabs__xnx8_1
                 RECT 0.195 2.125 0.365 2.465 ;
                 RECT 0.675 0.595 0.845 0.765 ;
                 RECT 0.195 2.125 0.365 2.295 ;
+                RECT 0.795 0.680 0.965 0.850 ;
                 RECT 0.845 0.255 0.915 0.585 ;
                 RECT 0.675 0.585 0.845 0.595 ;
+                RECT 0.795 0.585 0.845 0.680 ;
                 RECT 0.845 0.585 0.915 0.595 ;
+                RECT 0.845 0.585 0.915 0.680 ;
             LAYER met1 ;
                 RECT 0.210 0.610 0.830 0.750 ;
                 RECT 0.210 0.610 0.350 2.280 ;
@@ -133,10 +136,13 @@ MACRO gatelabs__xnx8_1
                 RECT 0.195 1.785 1.325 1.955 ;
                 RECT 0.195 1.275 0.365 1.955 ;
                 RECT 0.195 1.275 0.605 1.445 ;
+                RECT 1.515 2.045 1.685 2.215 ;
                 RECT 1.565 2.135 1.635 2.465 ;
                 RECT 0.365 1.275 0.435 1.525 ;
                 RECT 1.325 1.785 1.395 1.955 ;
+                RECT 1.515 1.955 1.685 2.045 ;
                 RECT 1.325 1.785 1.395 2.125 ;
+                RECT 1.515 2.215 1.685 2.295 ;
         END
     END XN
     OBS

@@ -1,5 +1,6 @@
 //! Independent legality check of a routing [`Solution`] against its [`Problem`]: spacing
-//! between nets (conservative rule: one axis alone must clear the spacing), blockages,
+//! between nets and between one net's wires meeting corner to corner across an open gap
+//! (conservative rule: one axis alone must clear the spacing), blockages,
 //! connectivity of every net's terminals, and minimum area of each wired piece.
 //!
 //! It deliberately shares no geometry code with the routers (only the plain data types),
@@ -122,9 +123,14 @@ fn spacing(problem: &Problem, solution: &Solution) -> Vec<Violation> {
             }
             let (xg, yg) = gaps(&a.rect, &b.rect);
             let same_net = a.net.is_some() && a.net == b.net;
-            // Same-net shapes merge, except distinct mcon cuts, which keep mcon spacing.
-            let exempt = same_net && (a.layer != ShapeLayer::Mcon || a.rect == b.rect);
             let space = space_of(problem, a.layer);
+            // Same-net wires merge, except distinct mcon cuts, which keep mcon spacing, and
+            // two wires meeting corner to corner across an open gap: the decks check
+            // spacing inside one polygon too. (Gaps where the two face each other are
+            // closed by the builder's notch fill.)
+            let exempt = same_net
+                && (a.layer != ShapeLayer::Mcon || a.rect == b.rect)
+                && !open_corner_gap(problem, solution, &a, &b, space);
             if !exempt && xg < space && yg < space {
                 found.push(Violation::Spacing {
                     layer: a.layer,
@@ -150,6 +156,52 @@ fn spacing(problem: &Problem, solution: &Solution) -> Vec<Violation> {
         }
     }
     found
+}
+
+/// Whether same-net wires `a` and `b` meet corner to corner (touching at a point or apart
+/// on both axes, closer than `space` on both) with the gap between those corners not
+/// entirely covered by the net's other shapes on that layer.
+fn open_corner_gap(
+    problem: &Problem,
+    solution: &Solution,
+    a: &Shape,
+    b: &Shape,
+    space: i64,
+) -> bool {
+    let (xg, yg) = gaps(&a.rect, &b.rect);
+    if a.layer == ShapeLayer::Mcon || xg < 0 || yg < 0 || xg >= space || yg >= space {
+        return false;
+    }
+    let gap = Rect {
+        x0: a.rect.x1.min(b.rect.x1),
+        x1: a.rect.x0.max(b.rect.x0),
+        y0: a.rect.y1.min(b.rect.y1),
+        y1: a.rect.y0.max(b.rect.y0),
+    };
+    let net = a.net.expect("same-net pairs have a net");
+    let covers: Vec<Rect> = net_shapes(problem, solution, net)
+        .into_iter()
+        .filter(|(s, _)| s.layer == a.layer)
+        .map(|(s, _)| s.rect)
+        .collect();
+    if xg == 0 || yg == 0 {
+        // A gap without area (touching corners or a zero-width slot) is closed only by a
+        // shape reaching past it on every side.
+        return !covers
+            .iter()
+            .any(|r| r.x0 < gap.x0 && gap.x1 < r.x1 && r.y0 < gap.y0 && gap.y1 < r.y1);
+    }
+    let clipped: Vec<Rect> = covers
+        .iter()
+        .filter(|r| r.x0 < gap.x1 && gap.x0 < r.x1 && r.y0 < gap.y1 && gap.y0 < r.y1)
+        .map(|r| Rect {
+            x0: r.x0.max(gap.x0),
+            x1: r.x1.min(gap.x1),
+            y0: r.y0.max(gap.y0),
+            y1: r.y1.min(gap.y1),
+        })
+        .collect();
+    covered_area(&clipped) < xg * yg
 }
 
 /// The net's shapes (fixed and routed), with whether each is routed.
@@ -400,6 +452,63 @@ mod tests {
             )),
             "{found:?}"
         );
+    }
+
+    /// One net drawn as a hook: a left bar, a bottom bar, a post rising from its right end
+    /// and an arm from the left bar whose corner comes 70 nm from the post's corner on
+    /// both axes (the li.3 pinch both decks flagged in fa16_1; the checker used to exempt
+    /// every same-net pair). Returns the problem, the wiring and the arm's index.
+    fn corner_hook() -> (Problem, Solution, usize) {
+        let p = problem(
+            Grid::uniform(4, 4, 340, 340),
+            vec![net("A", Maze, &[li(0, 0)])],
+            vec![],
+            0,
+        );
+        let wire = |x0, y0, x1, y1| Shape {
+            layer: ShapeLayer::Li1,
+            rect: Rect::new(x0, y0, x1, y1),
+            net: Some(0),
+        };
+        let shapes = vec![
+            wire(-85, -85, 85, 800),
+            wire(-85, -85, 470, 85),
+            wire(300, -85, 470, 400),
+            wire(-85, 470, 230, 640),
+        ];
+        (
+            p,
+            Solution {
+                shapes,
+                per_net: Vec::new(),
+            },
+            3,
+        )
+    }
+
+    #[test]
+    fn reports_same_net_corners_pinching_an_open_gap() {
+        let (p, sol, arm) = corner_hook();
+        let found = check(&p, &sol);
+        assert!(
+            found.iter().any(
+                |v| matches!(v, Violation::Spacing { layer: ShapeLayer::Li1, a, b }
+                if *a == sol.shapes[arm] || *b == sol.shapes[arm])
+            ),
+            "{found:?}"
+        );
+    }
+
+    #[test]
+    fn accepts_same_net_corners_whose_gap_is_filled() {
+        let (p, mut sol, _) = corner_hook();
+        sol.shapes.push(Shape {
+            layer: ShapeLayer::Li1,
+            // Overlaps the arm and the post and covers the gap between their corners.
+            rect: Rect::new(200, 370, 330, 500),
+            net: Some(0),
+        });
+        assert_eq!(check(&p, &sol), vec![]);
     }
 
     #[test]

@@ -21,6 +21,9 @@ pub enum FailReason {
     MinArea(RLayer),
     /// Negotiation ended with the net still sharing space with the nets in `wires`.
     Shared,
+    /// Two of the net's wires pinch this gap corner to corner (same-net spacing) and no
+    /// patch over it keeps clear of the other nets.
+    CornerPinch(ShapeLayer, Rect),
 }
 
 /// The shapes in the way: wires and pins of other nets, and blockages.
@@ -143,6 +146,10 @@ impl fmt::Display for RouteError {
                     f,
                     "{} piece below minimum area cannot be extended",
                     l.shape_layer()
+                )?,
+                FailReason::CornerPinch(l, gap) => write!(
+                    f,
+                    "{l} wires meet corner to corner across {gap}, closer than spacing, and the gap cannot be filled"
                 )?,
             }
             let b = &fail.blockers;

@@ -14,6 +14,7 @@
 
 mod area;
 pub mod check;
+mod corners;
 mod error;
 mod geom;
 mod maze;
@@ -265,12 +266,17 @@ pub fn route_all(problem: &Problem) -> Result<Solution, RouteError> {
         failures = negotiate::negotiate(problem, &mut state, &negotiated);
     }
     if failures.is_empty() {
-        Ok(state.into_solution(problem))
-    } else {
-        failures.sort_by_key(|f| f.net);
-        let names = problem.nets.iter().map(|n| n.name.clone()).collect();
-        Err(RouteError::new(failures, names, problem.grid.clone()))
+        let mut solution = state.into_solution(problem);
+        // The routers exempt a net's own wires from spacing; close (or report) the
+        // corner pinches that leaves.
+        failures = corners::close_corner_gaps(problem, &mut solution);
+        if failures.is_empty() {
+            return Ok(solution);
+        }
     }
+    failures.sort_by_key(|f| f.net);
+    let names = problem.nets.iter().map(|n| n.name.clone()).collect();
+    Err(RouteError::new(failures, names, problem.grid.clone()))
 }
 
 impl fmt::Display for Node {

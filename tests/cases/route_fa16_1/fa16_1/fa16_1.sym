@@ -1,0 +1,24 @@
+# fa16_1: hybrid full adder after the 16-transistor DCVSL-CPL-TG adder, in 17 devices.
+# H = A xor B, HN = !H: the xnx8_1 module (pass nfets A/B and a pfet stack A.B make HN,
+#   a feedback pfet gated by H restores HN's 1, an inverter drives H = !HN, and an nfet
+#   stack A.B pulls H low at A = B = 1). A true DCVSL pull-down for H would need !A and
+#   !B (two more inverters); the feedback does the cross-coupled load's work.
+# Why 17, two more than first drawn: at A = B = 1 HN first rises only to VDD - Vtn
+#   (about 0.78 V at ss -40 C 1.60 V), near the H inverter's switching point, so without
+#   the stack H fell too slowly and COUT (TG pfet gated by H) and SUM missed the
+#   characterizer's window at ss -40 C and ss 27 C (docs/m2_cells.md).
+# SUM = H xor CIN: a transmission gate (n HN, p H) passes CIN while H = 0; while H = 1
+#   an inverter on CIN powered from H and HN drives !CIN (pfet from H, nfet from HN).
+# COUT = A.HN + CIN.H: transmission gates pass CIN while H = 1 and A while H = 0.
+# n: the H inverter and the A.B stack sharing H, VGND-[HN]-H-[A]-N-[B]-VGND; one pitch
+#   apart the pass pair B-[A]-HN-[B]-A, which shares A with the carry TG nfet
+#   A-[HN]-COUT, the CIN carry TG nfet, the SUM TG nfet and the SUM inverter nfet to HN.
+# p: the H inverter, the stack VPWR-[A]-M-[B]-HN over the nfet stack, the feedback pfet
+#   HN-[H]-VPWR; the carry TG pfets A-[H]-COUT-[HN]-CIN over the carry TG nfets' gates;
+#   beyond the n run the SUM TG pfet CIN-[H]-SUM and the SUM inverter pfet SUM-[CIN]-H.
+#   Every output is full swing.
+cell gatelabs__fa16_1
+template unithd
+pins A:in B:in CIN:in SUM:out COUT:out
+strip n w=0.52 : VGND HN H A ~N B VGND . . . B A HN B A HN COUT H CIN HN SUM CIN HN
+strip p w=0.64 : H HN VPWR A ~M B HN H@0.42 VPWR . . . . . . . A H COUT HN CIN . . . CIN H SUM CIN H

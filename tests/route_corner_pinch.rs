@@ -1,0 +1,45 @@
+//! Regression of a router legality hole: fa16_1 (tests/cases/route_fa16_1, a withdrawn
+//! full adder) routed in the order B H A CIN COUT HN SUM once left two HN li1 wires
+//! meeting corner to corner 0.07 x 0.09 um apart. The router's checker exempted every
+//! same-net pair, so the build passed while Magic drc(full) and the kit deck flagged li.3.
+//! Now the build must either fail with a routing error or give a cell clean in both decks
+//! (tap | cell | tap). Slow tool test: about 10 s.
+use gatelabs::build::CellSources;
+use gatelabs::signoff::{self, klayout_drc, magic_drc, tap_wrap};
+use std::path::Path;
+use std::time::Duration;
+
+const LIMIT: Duration = Duration::from_secs(120);
+
+#[test]
+fn fa16_1_in_the_pinching_order_routes_legally_or_fails() {
+    let src = CellSources::new(
+        &Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/route_fa16_1/fa16_1"),
+    );
+    let built = match src.build() {
+        Ok(built) => built,
+        Err(e) => {
+            // A refusal is a legal outcome, but it must be the routers' own report.
+            let text = format!("{e:#}");
+            assert!(
+                text.contains("gatelabs__fa16_1") && text.contains("net "),
+                "{text}"
+            );
+            println!("fa16_1 refused: {text}");
+            return;
+        }
+    };
+    let dir = signoff::build_dir("test").join("route_corner_pinch");
+    built.write_views("fa16_1", &dir).unwrap();
+    let placed = tap_wrap(
+        &dir.join("fa16_1.gds"),
+        "gatelabs__fa16_1",
+        &dir.join("tap.gds"),
+        LIMIT,
+    )
+    .unwrap();
+    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic"), LIMIT).unwrap();
+    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout"), LIMIT).unwrap();
+    assert!(magic.is_clean(), "magic:\n{}", magic.summary());
+    assert!(klayout.is_clean(), "klayout:\n{}", klayout.summary());
+}
