@@ -1,4 +1,4 @@
-//! The M2 adder bench end to end on the CI subset: kit fa_1 and our fa28_1 at tt 1.8 V
+//! The M2 adder bench end to end on the CI subset: kit fa_1 and our fa16_1 and fa28_1 at tt 1.8 V
 //! 27 C and 1.0 V -40 C re-simulated and held to the committed docs/m2/sweep.csv (same status,
 //! within 3 %), and xnx2_1 and fa28_1 correct while a copy with one contact removed is a FAIL
 //! that names the output.
@@ -71,6 +71,12 @@ fn kit_fa_1_reproduces_the_committed_sweep() {
 fn fa28_1_reproduces_the_committed_sweep() {
     reproduces_the_committed_sweep("cells/fa28_1", SweepPoint::reference());
     reproduces_the_committed_sweep("cells/fa28_1", cold_low_supply());
+}
+
+#[test]
+fn fa16_1_reproduces_the_committed_sweep() {
+    reproduces_the_committed_sweep("cells/fa16_1", SweepPoint::reference());
+    reproduces_the_committed_sweep("cells/fa16_1", cold_low_supply());
 }
 
 #[test]

@@ -233,6 +233,7 @@ pub fn markdown(
         _ => ("not measured (fa28_1 or kit fa_1 missing or FAIL at this point)".into(), "-"),
     };
     writeln!(t, "| fa28_1 worst delay within 5 % of kit fa_1 at no more area | {measured} | {met} |\n")?;
+    writeln!(t, "Area against the kit's sites for the same function (fa16_1 <= 16, fa28_1 <= 16, fa28_2 <= 18, ha_1 <= 10, xnx8_1 <= 7), each miss with its cause, and the devices each cell needed to switch at ss -40 C: [docs/m2_cells.md](m2_cells.md).\n")?;
 
     let header = |t: &mut String| -> Result<()> {
         writeln!(t, "| corner | T (C) | VDD (V) | {} |", cells.iter().map(|(_, l)| l.as_str()).collect::<Vec<_>>().join(" | "))?;
