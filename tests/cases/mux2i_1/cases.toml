@@ -38,12 +38,12 @@ reason = [
   { check = "drc_klayout", contains = "abutment array: npc.1" },
 ]
 
-# A 0.20 x 0.45 um met1 island 0.10 um right of the vertical SB wire (x 1.41-1.55) and
-# 0.07 um above the S wire: met1 spacing (m1.2 is 0.14 um).
+# A 0.25 x 0.36 um met1 island 0.05 um right of the vertical SB wire (x 1.41-1.55) and
+# 0.025 um below A0's corner patch (y 1.885): met1 spacing (m1.2 is 0.14 um), no short.
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [1.65, 1.50, 1.85, 1.95] }]
+edits = [{ op = "add", layer = [68, 20], box = [1.60, 1.50, 1.85, 1.86] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
