@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_125C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0023289;
-            rise_capacitance : 0.0023290;
-            fall_capacitance : 0.0023289;
+            capacitance : 0.0023292;
+            rise_capacitance : 0.0023293;
+            fall_capacitance : 0.0023291;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046513, 0.052970, 0.068809, 0.10897, 0.21451, 0.49526, 1.2446", \
-                        "0.049750, 0.056172, 0.071969, 0.11216, 0.21768, 0.49851, 1.2478", \
-                        "0.057614, 0.063933, 0.079585, 0.11973, 0.22542, 0.50626, 1.2557", \
-                        "0.068608, 0.075230, 0.091089, 0.13126, 0.23692, 0.51781, 1.2673", \
-                        "0.080550, 0.088040, 0.10475, 0.14497, 0.25073, 0.53167, 1.2811", \
-                        "0.088489, 0.097459, 0.11712, 0.15942, 0.26587, 0.54708, 1.2965", \
-                        "0.080060, 0.090738, 0.11473, 0.16443, 0.27552, 0.56147, 1.3114");
+                    values ("0.046519, 0.052974, 0.068815, 0.10898, 0.21451, 0.49527, 1.2446", \
+                        "0.049755, 0.056177, 0.071975, 0.11216, 0.21769, 0.49851, 1.2478", \
+                        "0.057619, 0.063940, 0.079590, 0.11973, 0.22543, 0.50625, 1.2557", \
+                        "0.068614, 0.075237, 0.091096, 0.13126, 0.23692, 0.51782, 1.2673", \
+                        "0.080558, 0.088049, 0.10476, 0.14497, 0.25074, 0.53168, 1.2811", \
+                        "0.088500, 0.097470, 0.11713, 0.15943, 0.26588, 0.54709, 1.2965", \
+                        "0.080074, 0.090753, 0.11475, 0.16444, 0.27553, 0.56149, 1.3114");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053975, 0.059251, 0.071185, 0.098734, 0.16878, 0.35470, 0.85083", \
-                        "0.057163, 0.062408, 0.074315, 0.10188, 0.17194, 0.35785, 0.85397", \
-                        "0.066045, 0.071242, 0.083105, 0.11069, 0.18083, 0.36684, 0.86301", \
-                        "0.082806, 0.088428, 0.10096, 0.12902, 0.19917, 0.38517, 0.88132", \
-                        "0.10766, 0.11398, 0.12776, 0.15722, 0.22823, 0.41436, 0.91044", \
-                        "0.14832, 0.15587, 0.17197, 0.20459, 0.27689, 0.46355, 0.95985", \
-                        "0.21622, 0.22564, 0.24569, 0.28577, 0.36616, 0.55652, 1.0535");
+                    values ("0.053982, 0.059260, 0.071192, 0.098741, 0.16878, 0.35470, 0.85083", \
+                        "0.057157, 0.062414, 0.074322, 0.10189, 0.17194, 0.35785, 0.85398", \
+                        "0.066051, 0.071248, 0.083112, 0.11070, 0.18084, 0.36685, 0.86302", \
+                        "0.082813, 0.088436, 0.10097, 0.12903, 0.19918, 0.38519, 0.88133", \
+                        "0.10767, 0.11399, 0.12776, 0.15723, 0.22824, 0.41437, 0.91046", \
+                        "0.14834, 0.15589, 0.17198, 0.20460, 0.27691, 0.46357, 0.95986", \
+                        "0.21623, 0.22565, 0.24571, 0.28579, 0.36617, 0.55654, 1.0535");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019401, 0.026439, 0.046006, 0.10008, 0.24587, 0.63552, 1.6756", \
-                        "0.019460, 0.026484, 0.045954, 0.10004, 0.24604, 0.63569, 1.6757", \
-                        "0.019878, 0.026806, 0.046114, 0.10012, 0.24600, 0.63573, 1.6757", \
-                        "0.022558, 0.029043, 0.047565, 0.10052, 0.24597, 0.63569, 1.6758", \
-                        "0.027515, 0.033971, 0.051098, 0.10199, 0.24665, 0.63547, 1.6756", \
-                        "0.035911, 0.043361, 0.060737, 0.10831, 0.24947, 0.63683, 1.6754", \
-                        "0.050243, 0.058946, 0.079647, 0.12656, 0.26241, 0.64512, 1.6774");
+                    values ("0.019401, 0.026442, 0.046007, 0.10005, 0.24587, 0.63552, 1.6754", \
+                        "0.019460, 0.026484, 0.045961, 0.10005, 0.24604, 0.63569, 1.6757", \
+                        "0.019879, 0.026800, 0.046118, 0.10012, 0.24599, 0.63570, 1.6757", \
+                        "0.022559, 0.029044, 0.047566, 0.10052, 0.24596, 0.63569, 1.6758", \
+                        "0.027516, 0.033972, 0.051099, 0.10199, 0.24665, 0.63546, 1.6756", \
+                        "0.035912, 0.043363, 0.060739, 0.10831, 0.24947, 0.63683, 1.6754", \
+                        "0.050245, 0.058948, 0.079649, 0.12656, 0.26241, 0.64512, 1.6774");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015619, 0.020325, 0.032495, 0.065934, 0.15920, 0.41112, 1.0848", \
-                        "0.015639, 0.020351, 0.032512, 0.065924, 0.15922, 0.41130, 1.0850", \
-                        "0.015833, 0.020528, 0.032651, 0.065952, 0.15916, 0.41141, 1.0848", \
-                        "0.018577, 0.023226, 0.034959, 0.067051, 0.15926, 0.41141, 1.0850", \
-                        "0.022964, 0.027787, 0.039332, 0.070354, 0.16090, 0.41159, 1.0849", \
-                        "0.030776, 0.036071, 0.048197, 0.077710, 0.16401, 0.41313, 1.0850", \
-                        "0.045801, 0.052027, 0.066113, 0.097274, 0.17909, 0.41942, 1.0869");
+                    values ("0.015617, 0.020326, 0.032491, 0.065934, 0.15921, 0.41112, 1.0849", \
+                        "0.015657, 0.020353, 0.032514, 0.065924, 0.15922, 0.41129, 1.0850", \
+                        "0.015834, 0.020529, 0.032649, 0.065994, 0.15917, 0.41141, 1.0847", \
+                        "0.018578, 0.023227, 0.034958, 0.067052, 0.15926, 0.41143, 1.0850", \
+                        "0.022965, 0.027788, 0.039334, 0.070356, 0.16090, 0.41159, 1.0849", \
+                        "0.030777, 0.036073, 0.048199, 0.077711, 0.16401, 0.41313, 1.0850", \
+                        "0.045804, 0.052029, 0.066115, 0.097276, 0.17909, 0.41942, 1.0869");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsdn_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0077097, 0.0092734, 0.014030, 0.025405, 0.055877, 0.13653, 0.35215", \
-                        "0.0074370, 0.0091375, 0.013580, 0.025118, 0.055433, 0.13626, 0.35188", \
-                        "0.0073394, 0.0089889, 0.013383, 0.024916, 0.055311, 0.13611, 0.35176", \
-                        "0.0080699, 0.0096550, 0.013954, 0.025443, 0.055853, 0.13669, 0.35234", \
+                    values ("0.0077099, 0.0092755, 0.014029, 0.025405, 0.055881, 0.13653, 0.35215", \
+                        "0.0074371, 0.0091376, 0.013580, 0.025118, 0.055433, 0.13626, 0.35188", \
+                        "0.0073395, 0.0089867, 0.013383, 0.024914, 0.055311, 0.13613, 0.35176", \
+                        "0.0080699, 0.0096549, 0.013953, 0.025443, 0.055845, 0.13669, 0.35234", \
                         "0.011067, 0.012584, 0.016757, 0.028101, 0.058446, 0.13930, 0.35498", \
-                        "0.019664, 0.021075, 0.025063, 0.036139, 0.066271, 0.14704, 0.36275", \
-                        "0.041269, 0.042467, 0.046148, 0.056789, 0.086410, 0.16678, 0.38234");
+                        "0.019663, 0.021075, 0.025063, 0.036138, 0.066270, 0.14704, 0.36275", \
+                        "0.041269, 0.042467, 0.046147, 0.056788, 0.086409, 0.16678, 0.38234");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014913, 0.013452, 0.0094314, -0.0016674, -0.031767, -0.11244, -0.32800", \
-                        "0.014697, 0.013223, 0.0091937, -0.0019017, -0.031989, -0.11263, -0.32821", \
-                        "0.014712, 0.013207, 0.0091527, -0.0019265, -0.031988, -0.11262, -0.32809", \
-                        "0.015673, 0.014106, 0.0099591, -0.0011605, -0.031179, -0.11180, -0.32723", \
-                        "0.018762, 0.017098, 0.012834, 0.0016084, -0.028430, -0.10899, -0.32450", \
-                        "0.027185, 0.025364, 0.020866, 0.0094166, -0.020769, -0.10137, -0.31680", \
-                        "0.048417, 0.046382, 0.041451, 0.029495, -0.0010893, -0.081896, -0.29743");
+                    values ("0.014916, 0.013455, 0.0094340, -0.0016647, -0.031764, -0.11244, -0.32800", \
+                        "0.014701, 0.013225, 0.0091964, -0.0018991, -0.031986, -0.11263, -0.32821", \
+                        "0.014715, 0.013209, 0.0091500, -0.0019240, -0.031985, -0.11261, -0.32809", \
+                        "0.015676, 0.014108, 0.0099616, -0.0011580, -0.031185, -0.11178, -0.32723", \
+                        "0.018764, 0.017101, 0.012837, 0.0016066, -0.028428, -0.10899, -0.32449", \
+                        "0.027187, 0.025366, 0.020868, 0.0094209, -0.020767, -0.10137, -0.31679", \
+                        "0.048419, 0.046384, 0.041453, 0.029496, -0.0010874, -0.081894, -0.29743");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046513, 0.052970, 0.068809, 0.10897, 0.21451, 0.49526, 1.2446", \
-                        "0.049750, 0.056172, 0.071969, 0.11216, 0.21768, 0.49851, 1.2478", \
-                        "0.057614, 0.063933, 0.079585, 0.11973, 0.22542, 0.50626, 1.2557", \
-                        "0.068608, 0.075230, 0.091089, 0.13126, 0.23692, 0.51781, 1.2673", \
-                        "0.080550, 0.088040, 0.10475, 0.14497, 0.25073, 0.53167, 1.2811", \
-                        "0.088489, 0.097459, 0.11712, 0.15942, 0.26587, 0.54708, 1.2965", \
-                        "0.080060, 0.090738, 0.11473, 0.16443, 0.27552, 0.56147, 1.3114");
+                    values ("0.046519, 0.052974, 0.068815, 0.10898, 0.21451, 0.49527, 1.2446", \
+                        "0.049755, 0.056177, 0.071975, 0.11216, 0.21769, 0.49851, 1.2478", \
+                        "0.057619, 0.063940, 0.079590, 0.11973, 0.22543, 0.50625, 1.2557", \
+                        "0.068614, 0.075237, 0.091096, 0.13126, 0.23692, 0.51782, 1.2673", \
+                        "0.080558, 0.088049, 0.10476, 0.14497, 0.25074, 0.53168, 1.2811", \
+                        "0.088500, 0.097470, 0.11713, 0.15943, 0.26588, 0.54709, 1.2965", \
+                        "0.080074, 0.090753, 0.11475, 0.16444, 0.27553, 0.56149, 1.3114");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053975, 0.059251, 0.071185, 0.098734, 0.16878, 0.35470, 0.85083", \
-                        "0.057163, 0.062408, 0.074315, 0.10188, 0.17194, 0.35785, 0.85397", \
-                        "0.066045, 0.071242, 0.083105, 0.11069, 0.18083, 0.36684, 0.86301", \
-                        "0.082806, 0.088428, 0.10096, 0.12902, 0.19917, 0.38517, 0.88132", \
-                        "0.10766, 0.11398, 0.12776, 0.15722, 0.22823, 0.41436, 0.91044", \
-                        "0.14832, 0.15587, 0.17197, 0.20459, 0.27689, 0.46355, 0.95985", \
-                        "0.21622, 0.22564, 0.24569, 0.28577, 0.36616, 0.55652, 1.0535");
+                    values ("0.053982, 0.059260, 0.071192, 0.098741, 0.16878, 0.35470, 0.85083", \
+                        "0.057157, 0.062414, 0.074322, 0.10189, 0.17194, 0.35785, 0.85398", \
+                        "0.066051, 0.071248, 0.083112, 0.11070, 0.18084, 0.36685, 0.86302", \
+                        "0.082813, 0.088436, 0.10097, 0.12903, 0.19918, 0.38519, 0.88133", \
+                        "0.10767, 0.11399, 0.12776, 0.15723, 0.22824, 0.41437, 0.91046", \
+                        "0.14834, 0.15589, 0.17198, 0.20460, 0.27691, 0.46357, 0.95986", \
+                        "0.21623, 0.22565, 0.24571, 0.28579, 0.36617, 0.55654, 1.0535");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019401, 0.026439, 0.046006, 0.10008, 0.24587, 0.63552, 1.6756", \
-                        "0.019460, 0.026484, 0.045954, 0.10004, 0.24604, 0.63569, 1.6757", \
-                        "0.019878, 0.026806, 0.046114, 0.10012, 0.24600, 0.63573, 1.6757", \
-                        "0.022558, 0.029043, 0.047565, 0.10052, 0.24597, 0.63569, 1.6758", \
-                        "0.027515, 0.033971, 0.051098, 0.10199, 0.24665, 0.63547, 1.6756", \
-                        "0.035911, 0.043361, 0.060737, 0.10831, 0.24947, 0.63683, 1.6754", \
-                        "0.050243, 0.058946, 0.079647, 0.12656, 0.26241, 0.64512, 1.6774");
+                    values ("0.019401, 0.026442, 0.046007, 0.10005, 0.24587, 0.63552, 1.6754", \
+                        "0.019460, 0.026484, 0.045961, 0.10005, 0.24604, 0.63569, 1.6757", \
+                        "0.019879, 0.026800, 0.046118, 0.10012, 0.24599, 0.63570, 1.6757", \
+                        "0.022559, 0.029044, 0.047566, 0.10052, 0.24596, 0.63569, 1.6758", \
+                        "0.027516, 0.033972, 0.051099, 0.10199, 0.24665, 0.63546, 1.6756", \
+                        "0.035912, 0.043363, 0.060739, 0.10831, 0.24947, 0.63683, 1.6754", \
+                        "0.050245, 0.058948, 0.079649, 0.12656, 0.26241, 0.64512, 1.6774");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015619, 0.020325, 0.032495, 0.065934, 0.15920, 0.41112, 1.0848", \
-                        "0.015639, 0.020351, 0.032512, 0.065924, 0.15922, 0.41130, 1.0850", \
-                        "0.015833, 0.020528, 0.032651, 0.065952, 0.15916, 0.41141, 1.0848", \
-                        "0.018577, 0.023226, 0.034959, 0.067051, 0.15926, 0.41141, 1.0850", \
-                        "0.022964, 0.027787, 0.039332, 0.070354, 0.16090, 0.41159, 1.0849", \
-                        "0.030776, 0.036071, 0.048197, 0.077710, 0.16401, 0.41313, 1.0850", \
-                        "0.045801, 0.052027, 0.066113, 0.097274, 0.17909, 0.41942, 1.0869");
+                    values ("0.015617, 0.020326, 0.032491, 0.065934, 0.15921, 0.41112, 1.0849", \
+                        "0.015657, 0.020353, 0.032514, 0.065924, 0.15922, 0.41129, 1.0850", \
+                        "0.015834, 0.020529, 0.032649, 0.065994, 0.15917, 0.41141, 1.0847", \
+                        "0.018578, 0.023227, 0.034958, 0.067052, 0.15926, 0.41143, 1.0850", \
+                        "0.022965, 0.027788, 0.039334, 0.070356, 0.16090, 0.41159, 1.0849", \
+                        "0.030777, 0.036073, 0.048199, 0.077711, 0.16401, 0.41313, 1.0850", \
+                        "0.045804, 0.052029, 0.066115, 0.097276, 0.17909, 0.41942, 1.0869");
                 }
             }
         }

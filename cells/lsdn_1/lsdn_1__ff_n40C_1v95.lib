@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021946;
-            rise_capacitance : 0.0021946;
-            fall_capacitance : 0.0021946;
+            capacitance : 0.0021949;
+            rise_capacitance : 0.0021949;
+            fall_capacitance : 0.0021949;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.15791;
+            max_capacitance : 0.15790;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -108,46 +108,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041447, 0.047617, 0.063194, 0.10328, 0.20869, 0.48925, 1.2381", \
-                        "0.045294, 0.051425, 0.066961, 0.10707, 0.21250, 0.49312, 1.2421", \
-                        "0.053910, 0.059969, 0.075404, 0.11553, 0.22115, 0.50188, 1.2509", \
-                        "0.065179, 0.071409, 0.086919, 0.12708, 0.23278, 0.51371, 1.2627", \
-                        "0.074377, 0.081296, 0.097155, 0.13718, 0.24309, 0.52406, 1.2733", \
-                        "0.070247, 0.078940, 0.096952, 0.13722, 0.24272, 0.52406, 1.2733", \
-                        "0.026426, 0.037930, 0.061308, 0.10621, 0.21197, 0.49300, 1.2424");
+                    values ("0.041451, 0.047621, 0.063198, 0.10328, 0.20870, 0.48926, 1.2381", \
+                        "0.045298, 0.051430, 0.066966, 0.10708, 0.21250, 0.49310, 1.2421", \
+                        "0.053915, 0.059975, 0.075409, 0.11556, 0.22116, 0.50189, 1.2509", \
+                        "0.065186, 0.071416, 0.086926, 0.12709, 0.23279, 0.51372, 1.2628", \
+                        "0.074387, 0.081305, 0.097164, 0.13719, 0.24310, 0.52407, 1.2733", \
+                        "0.070260, 0.078953, 0.096966, 0.13723, 0.24274, 0.52408, 1.2733", \
+                        "0.026443, 0.037948, 0.061326, 0.10623, 0.21198, 0.49302, 1.2424");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050842, 0.055379, 0.065446, 0.088132, 0.14468, 0.29444, 0.69406", \
-                        "0.055463, 0.059968, 0.070037, 0.092734, 0.14930, 0.29905, 0.69866", \
-                        "0.067333, 0.071832, 0.081887, 0.10464, 0.16123, 0.31103, 0.71066", \
-                        "0.092694, 0.097535, 0.10807, 0.13115, 0.18785, 0.33771, 0.73724", \
-                        "0.13354, 0.13947, 0.15159, 0.17624, 0.23394, 0.38379, 0.78347", \
-                        "0.19982, 0.20735, 0.22257, 0.25088, 0.30997, 0.46048, 0.86022", \
-                        "0.31822, 0.32786, 0.34752, 0.38316, 0.44805, 0.59866, 0.99876");
+                    values ("0.050848, 0.055384, 0.065453, 0.088140, 0.14468, 0.29444, 0.69407", \
+                        "0.055469, 0.059975, 0.070044, 0.092742, 0.14930, 0.29906, 0.69867", \
+                        "0.067339, 0.071839, 0.081894, 0.10464, 0.16123, 0.31104, 0.71067", \
+                        "0.092702, 0.097543, 0.10808, 0.13116, 0.18786, 0.33772, 0.73724", \
+                        "0.13355, 0.13948, 0.15160, 0.17625, 0.23396, 0.38380, 0.78348", \
+                        "0.19983, 0.20736, 0.22259, 0.25090, 0.30998, 0.46050, 0.86023", \
+                        "0.31824, 0.32788, 0.34754, 0.38318, 0.44807, 0.59868, 0.99878");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017548, 0.025055, 0.045695, 0.10170, 0.25153, 0.65161, 1.7195", \
-                        "0.017555, 0.025070, 0.045661, 0.10160, 0.25158, 0.65138, 1.7197", \
-                        "0.017932, 0.025253, 0.045709, 0.10170, 0.25155, 0.65155, 1.7195", \
-                        "0.019747, 0.026617, 0.046536, 0.10189, 0.25162, 0.65159, 1.7197", \
-                        "0.024123, 0.030098, 0.048168, 0.10236, 0.25202, 0.65176, 1.7192", \
-                        "0.031840, 0.038063, 0.053897, 0.10411, 0.25235, 0.65199, 1.7198", \
-                        "0.044692, 0.052486, 0.069247, 0.11318, 0.25416, 0.65303, 1.7198");
+                    values ("0.017549, 0.025055, 0.045695, 0.10170, 0.25153, 0.65161, 1.7195", \
+                        "0.017556, 0.025069, 0.045699, 0.10159, 0.25158, 0.65131, 1.7197", \
+                        "0.017932, 0.025254, 0.045708, 0.10166, 0.25155, 0.65156, 1.7195", \
+                        "0.019748, 0.026618, 0.046537, 0.10189, 0.25162, 0.65159, 1.7197", \
+                        "0.024125, 0.030100, 0.048169, 0.10236, 0.25202, 0.65175, 1.7193", \
+                        "0.031841, 0.038065, 0.053898, 0.10411, 0.25235, 0.65200, 1.7198", \
+                        "0.044694, 0.052487, 0.069249, 0.11318, 0.25416, 0.65303, 1.7199");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013074, 0.016843, 0.026576, 0.052626, 0.12506, 0.32228, 0.84974", \
-                        "0.013084, 0.016861, 0.026592, 0.052630, 0.12508, 0.32232, 0.84979", \
-                        "0.013152, 0.016958, 0.026655, 0.052645, 0.12509, 0.32226, 0.84976", \
-                        "0.015196, 0.018851, 0.028063, 0.053249, 0.12517, 0.32228, 0.84968", \
-                        "0.020175, 0.023968, 0.032725, 0.056577, 0.12675, 0.32251, 0.84976", \
-                        "0.027585, 0.032273, 0.041815, 0.063820, 0.12960, 0.32402, 0.85023", \
-                        "0.038484, 0.044601, 0.056618, 0.079705, 0.13883, 0.32550, 0.85170");
+                    values ("0.013074, 0.016843, 0.026577, 0.052627, 0.12506, 0.32229, 0.84974", \
+                        "0.013085, 0.016862, 0.026591, 0.052630, 0.12508, 0.32232, 0.84979", \
+                        "0.013153, 0.016963, 0.026655, 0.052647, 0.12509, 0.32226, 0.84976", \
+                        "0.015197, 0.018852, 0.028064, 0.053250, 0.12517, 0.32228, 0.84967", \
+                        "0.020177, 0.023970, 0.032726, 0.056578, 0.12675, 0.32251, 0.84976", \
+                        "0.027587, 0.032275, 0.041817, 0.063823, 0.12960, 0.32402, 0.85023", \
+                        "0.038486, 0.044603, 0.056621, 0.079708, 0.13883, 0.32550, 0.85170");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0073230, 0.0090549, 0.013521, 0.025045, 0.055364, 0.13613, 0.35173", \
-                        "0.0070514, 0.0087633, 0.013211, 0.024761, 0.055099, 0.13588, 0.35148", \
-                        "0.0066796, 0.0083647, 0.012790, 0.024343, 0.054749, 0.13555, 0.35117", \
-                        "0.0064491, 0.0081025, 0.012487, 0.024038, 0.054494, 0.13533, 0.35100", \
-                        "0.0066228, 0.0082463, 0.012575, 0.024085, 0.054555, 0.13545, 0.35112", \
-                        "0.0078317, 0.0094218, 0.013701, 0.025142, 0.055571, 0.13652, 0.35223", \
-                        "0.011954, 0.013498, 0.017705, 0.029055, 0.059418, 0.14036, 0.35612");
+                    values ("0.0073232, 0.0090550, 0.013522, 0.025045, 0.055365, 0.13613, 0.35173", \
+                        "0.0070515, 0.0087634, 0.013211, 0.024761, 0.055107, 0.13588, 0.35148", \
+                        "0.0066797, 0.0083648, 0.012790, 0.024344, 0.054748, 0.13555, 0.35117", \
+                        "0.0064491, 0.0081025, 0.012487, 0.024031, 0.054494, 0.13533, 0.35100", \
+                        "0.0066227, 0.0082463, 0.012577, 0.024085, 0.054555, 0.13545, 0.35112", \
+                        "0.0078315, 0.0094216, 0.013701, 0.025142, 0.055571, 0.13652, 0.35223", \
+                        "0.011954, 0.013498, 0.017705, 0.029054, 0.059417, 0.14036, 0.35612");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013921, 0.012493, 0.0084871, -0.0026402, -0.032782, -0.11349, -0.32906", \
-                        "0.013655, 0.012217, 0.0082047, -0.0029157, -0.033045, -0.11372, -0.32932", \
-                        "0.013395, 0.011938, 0.0079204, -0.0031697, -0.033264, -0.11396, -0.32951", \
-                        "0.013300, 0.011812, 0.0077726, -0.0032839, -0.033318, -0.11394, -0.32954", \
-                        "0.013651, 0.012126, 0.0080522, -0.0030197, -0.033005, -0.11360, -0.32912", \
-                        "0.015042, 0.013492, 0.0093389, -0.0017732, -0.031740, -0.11226, -0.32775", \
-                        "0.019208, 0.017554, 0.013321, 0.0021199, -0.027873, -0.10837, -0.32380");
+                    values ("0.013924, 0.012496, 0.0084872, -0.0026375, -0.032779, -0.11348, -0.32906", \
+                        "0.013658, 0.012219, 0.0081961, -0.0029131, -0.033042, -0.11372, -0.32932", \
+                        "0.013398, 0.011940, 0.0079230, -0.0031859, -0.033279, -0.11396, -0.32950", \
+                        "0.013303, 0.011821, 0.0077790, -0.0032813, -0.033315, -0.11394, -0.32954", \
+                        "0.013654, 0.012129, 0.0080546, -0.0030172, -0.032999, -0.11360, -0.32912", \
+                        "0.015045, 0.013496, 0.0093419, -0.0017701, -0.031736, -0.11226, -0.32774", \
+                        "0.019210, 0.017556, 0.013323, 0.0021247, -0.027870, -0.10837, -0.32380");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041447, 0.047617, 0.063194, 0.10328, 0.20869, 0.48925, 1.2381", \
-                        "0.045294, 0.051425, 0.066961, 0.10707, 0.21250, 0.49312, 1.2421", \
-                        "0.053910, 0.059969, 0.075404, 0.11553, 0.22115, 0.50188, 1.2509", \
-                        "0.065179, 0.071409, 0.086919, 0.12708, 0.23278, 0.51371, 1.2627", \
-                        "0.074377, 0.081296, 0.097155, 0.13718, 0.24309, 0.52406, 1.2733", \
-                        "0.070247, 0.078940, 0.096952, 0.13722, 0.24272, 0.52406, 1.2733", \
-                        "0.026426, 0.037930, 0.061308, 0.10621, 0.21197, 0.49300, 1.2424");
+                    values ("0.041451, 0.047621, 0.063198, 0.10328, 0.20870, 0.48926, 1.2381", \
+                        "0.045298, 0.051430, 0.066966, 0.10708, 0.21250, 0.49310, 1.2421", \
+                        "0.053915, 0.059975, 0.075409, 0.11556, 0.22116, 0.50189, 1.2509", \
+                        "0.065186, 0.071416, 0.086926, 0.12709, 0.23279, 0.51372, 1.2628", \
+                        "0.074387, 0.081305, 0.097164, 0.13719, 0.24310, 0.52407, 1.2733", \
+                        "0.070260, 0.078953, 0.096966, 0.13723, 0.24274, 0.52408, 1.2733", \
+                        "0.026443, 0.037948, 0.061326, 0.10623, 0.21198, 0.49302, 1.2424");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050842, 0.055379, 0.065446, 0.088132, 0.14468, 0.29444, 0.69406", \
-                        "0.055463, 0.059968, 0.070037, 0.092734, 0.14930, 0.29905, 0.69866", \
-                        "0.067333, 0.071832, 0.081887, 0.10464, 0.16123, 0.31103, 0.71066", \
-                        "0.092694, 0.097535, 0.10807, 0.13115, 0.18785, 0.33771, 0.73724", \
-                        "0.13354, 0.13947, 0.15159, 0.17624, 0.23394, 0.38379, 0.78347", \
-                        "0.19982, 0.20735, 0.22257, 0.25088, 0.30997, 0.46048, 0.86022", \
-                        "0.31822, 0.32786, 0.34752, 0.38316, 0.44805, 0.59866, 0.99876");
+                    values ("0.050848, 0.055384, 0.065453, 0.088140, 0.14468, 0.29444, 0.69407", \
+                        "0.055469, 0.059975, 0.070044, 0.092742, 0.14930, 0.29906, 0.69867", \
+                        "0.067339, 0.071839, 0.081894, 0.10464, 0.16123, 0.31104, 0.71067", \
+                        "0.092702, 0.097543, 0.10808, 0.13116, 0.18786, 0.33772, 0.73724", \
+                        "0.13355, 0.13948, 0.15160, 0.17625, 0.23396, 0.38380, 0.78348", \
+                        "0.19983, 0.20736, 0.22259, 0.25090, 0.30998, 0.46050, 0.86023", \
+                        "0.31824, 0.32788, 0.34754, 0.38318, 0.44807, 0.59868, 0.99878");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017548, 0.025055, 0.045695, 0.10170, 0.25153, 0.65161, 1.7195", \
-                        "0.017555, 0.025070, 0.045661, 0.10160, 0.25158, 0.65138, 1.7197", \
-                        "0.017932, 0.025253, 0.045709, 0.10170, 0.25155, 0.65155, 1.7195", \
-                        "0.019747, 0.026617, 0.046536, 0.10189, 0.25162, 0.65159, 1.7197", \
-                        "0.024123, 0.030098, 0.048168, 0.10236, 0.25202, 0.65176, 1.7192", \
-                        "0.031840, 0.038063, 0.053897, 0.10411, 0.25235, 0.65199, 1.7198", \
-                        "0.044692, 0.052486, 0.069247, 0.11318, 0.25416, 0.65303, 1.7198");
+                    values ("0.017549, 0.025055, 0.045695, 0.10170, 0.25153, 0.65161, 1.7195", \
+                        "0.017556, 0.025069, 0.045699, 0.10159, 0.25158, 0.65131, 1.7197", \
+                        "0.017932, 0.025254, 0.045708, 0.10166, 0.25155, 0.65156, 1.7195", \
+                        "0.019748, 0.026618, 0.046537, 0.10189, 0.25162, 0.65159, 1.7197", \
+                        "0.024125, 0.030100, 0.048169, 0.10236, 0.25202, 0.65175, 1.7193", \
+                        "0.031841, 0.038065, 0.053898, 0.10411, 0.25235, 0.65200, 1.7198", \
+                        "0.044694, 0.052487, 0.069249, 0.11318, 0.25416, 0.65303, 1.7199");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013074, 0.016843, 0.026576, 0.052626, 0.12506, 0.32228, 0.84974", \
-                        "0.013084, 0.016861, 0.026592, 0.052630, 0.12508, 0.32232, 0.84979", \
-                        "0.013152, 0.016958, 0.026655, 0.052645, 0.12509, 0.32226, 0.84976", \
-                        "0.015196, 0.018851, 0.028063, 0.053249, 0.12517, 0.32228, 0.84968", \
-                        "0.020175, 0.023968, 0.032725, 0.056577, 0.12675, 0.32251, 0.84976", \
-                        "0.027585, 0.032273, 0.041815, 0.063820, 0.12960, 0.32402, 0.85023", \
-                        "0.038484, 0.044601, 0.056618, 0.079705, 0.13883, 0.32550, 0.85170");
+                    values ("0.013074, 0.016843, 0.026577, 0.052627, 0.12506, 0.32229, 0.84974", \
+                        "0.013085, 0.016862, 0.026591, 0.052630, 0.12508, 0.32232, 0.84979", \
+                        "0.013153, 0.016963, 0.026655, 0.052647, 0.12509, 0.32226, 0.84976", \
+                        "0.015197, 0.018852, 0.028064, 0.053250, 0.12517, 0.32228, 0.84967", \
+                        "0.020177, 0.023970, 0.032726, 0.056578, 0.12675, 0.32251, 0.84976", \
+                        "0.027587, 0.032275, 0.041817, 0.063823, 0.12960, 0.32402, 0.85023", \
+                        "0.038486, 0.044603, 0.056621, 0.079708, 0.13883, 0.32550, 0.85170");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_125C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021431;
-            rise_capacitance : 0.0021405;
-            fall_capacitance : 0.0021457;
+            capacitance : 0.0021434;
+            rise_capacitance : 0.0021408;
+            fall_capacitance : 0.0021460;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsdn_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092720, 0.10251, 0.12609, 0.18519, 0.34044, 0.75402, 1.8581", \
-                        "0.097522, 0.10730, 0.13090, 0.19000, 0.34523, 0.75879, 1.8630", \
-                        "0.10929, 0.11904, 0.14261, 0.20175, 0.35706, 0.77063, 1.8747", \
-                        "0.13789, 0.14759, 0.17114, 0.23038, 0.38590, 0.79965, 1.9038", \
-                        "0.19261, 0.20296, 0.22728, 0.28702, 0.44266, 0.85657, 1.9608", \
-                        "0.27426, 0.28632, 0.31266, 0.37351, 0.53017, 0.94421, 2.0484", \
-                        "0.38651, 0.40273, 0.43487, 0.49958, 0.65635, 1.0712, 2.1757");
+                    values ("0.092732, 0.10252, 0.12611, 0.18521, 0.34045, 0.75404, 1.8581", \
+                        "0.097533, 0.10731, 0.13092, 0.19001, 0.34525, 0.75880, 1.8630", \
+                        "0.10930, 0.11905, 0.14263, 0.20178, 0.35708, 0.77065, 1.8747", \
+                        "0.13789, 0.14759, 0.17115, 0.23039, 0.38590, 0.79966, 1.9038", \
+                        "0.19263, 0.20298, 0.22730, 0.28704, 0.44268, 0.85659, 1.9608", \
+                        "0.27428, 0.28635, 0.31268, 0.37353, 0.53020, 0.94424, 2.0484", \
+                        "0.38655, 0.40276, 0.43491, 0.49961, 0.65639, 1.0713, 2.1758");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097954, 0.10770, 0.13030, 0.18447, 0.32443, 0.69670, 1.6905", \
-                        "0.10360, 0.11334, 0.13597, 0.19012, 0.33011, 0.70240, 1.6962", \
-                        "0.11717, 0.12686, 0.14951, 0.20375, 0.34376, 0.71607, 1.7098", \
-                        "0.14955, 0.15920, 0.18182, 0.23623, 0.37648, 0.74892, 1.7427", \
-                        "0.21661, 0.22684, 0.25036, 0.30530, 0.44585, 0.81848, 1.8124", \
-                        "0.32347, 0.33523, 0.36101, 0.41855, 0.56100, 0.93374, 1.9277", \
-                        "0.48184, 0.49731, 0.52869, 0.59122, 0.73498, 1.1095, 2.1039");
+                    values ("0.097966, 0.10772, 0.13032, 0.18448, 0.32444, 0.69672, 1.6905", \
+                        "0.10361, 0.11335, 0.13599, 0.19014, 0.33012, 0.70241, 1.6962", \
+                        "0.11718, 0.12687, 0.14953, 0.20376, 0.34377, 0.71608, 1.7099", \
+                        "0.14957, 0.15921, 0.18183, 0.23624, 0.37649, 0.74893, 1.7427", \
+                        "0.21662, 0.22685, 0.25038, 0.30532, 0.44587, 0.81850, 1.8124", \
+                        "0.32350, 0.33525, 0.36104, 0.41858, 0.56102, 0.93377, 1.9277", \
+                        "0.48187, 0.49734, 0.52873, 0.59126, 0.73501, 1.1096, 2.1039");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031985, 0.042701, 0.072132, 0.15334, 0.37263, 0.95899, 2.5249", \
-                        "0.031989, 0.042642, 0.072126, 0.15325, 0.37248, 0.95874, 2.5247", \
-                        "0.031984, 0.042727, 0.072156, 0.15324, 0.37239, 0.95885, 2.5248", \
-                        "0.032226, 0.042842, 0.072168, 0.15323, 0.37263, 0.95880, 2.5249", \
-                        "0.035993, 0.046161, 0.074571, 0.15408, 0.37271, 0.95899, 2.5249", \
-                        "0.045003, 0.054419, 0.080355, 0.15705, 0.37424, 0.95920, 2.5248", \
-                        "0.064042, 0.073209, 0.096008, 0.16474, 0.37646, 0.96132, 2.5255");
+                    values ("0.031986, 0.042717, 0.072133, 0.15334, 0.37263, 0.95899, 2.5249", \
+                        "0.031994, 0.042640, 0.072127, 0.15325, 0.37248, 0.95874, 2.5249", \
+                        "0.031985, 0.042727, 0.072157, 0.15326, 0.37240, 0.95885, 2.5248", \
+                        "0.032225, 0.042883, 0.072146, 0.15320, 0.37262, 0.95882, 2.5249", \
+                        "0.035994, 0.046162, 0.074545, 0.15408, 0.37271, 0.95899, 2.5249", \
+                        "0.045004, 0.054421, 0.080357, 0.15705, 0.37424, 0.95920, 2.5248", \
+                        "0.064045, 0.073212, 0.096010, 0.16474, 0.37646, 0.96132, 2.5255");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029141, 0.038462, 0.063219, 0.13093, 0.31642, 0.81492, 2.1461", \
-                        "0.029141, 0.038485, 0.063234, 0.13086, 0.31644, 0.81489, 2.1461", \
-                        "0.029153, 0.038533, 0.063218, 0.13087, 0.31641, 0.81498, 2.1461", \
-                        "0.029377, 0.038651, 0.063373, 0.13091, 0.31635, 0.81485, 2.1462", \
-                        "0.032683, 0.041855, 0.065691, 0.13175, 0.31647, 0.81496, 2.1461", \
-                        "0.041374, 0.050150, 0.072984, 0.13711, 0.31895, 0.81515, 2.1459", \
-                        "0.059193, 0.068271, 0.089588, 0.14769, 0.32315, 0.81840, 2.1471");
+                    values ("0.029157, 0.038464, 0.063222, 0.13094, 0.31642, 0.81492, 2.1461", \
+                        "0.029143, 0.038483, 0.063237, 0.13089, 0.31644, 0.81488, 2.1461", \
+                        "0.029154, 0.038536, 0.063225, 0.13088, 0.31641, 0.81498, 2.1461", \
+                        "0.029392, 0.038673, 0.063380, 0.13090, 0.31635, 0.81485, 2.1462", \
+                        "0.032684, 0.041858, 0.065693, 0.13174, 0.31647, 0.81496, 2.1461", \
+                        "0.041378, 0.050152, 0.072985, 0.13711, 0.31895, 0.81515, 2.1459", \
+                        "0.059194, 0.068274, 0.089591, 0.14769, 0.32315, 0.81840, 2.1471");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsdn_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0055625, 0.0067129, 0.0096854, 0.017395, 0.037785, 0.092153, 0.23729", \
-                        "0.0054271, 0.0065799, 0.0095551, 0.017248, 0.037657, 0.092023, 0.23725", \
-                        "0.0052270, 0.0063672, 0.0093360, 0.017058, 0.037444, 0.091810, 0.23697", \
-                        "0.0049588, 0.0060947, 0.0090470, 0.016793, 0.037217, 0.091604, 0.23675", \
-                        "0.0047607, 0.0058791, 0.0088315, 0.016581, 0.037032, 0.091460, 0.23662", \
-                        "0.0047853, 0.0058881, 0.0088142, 0.016548, 0.037012, 0.091471, 0.23666", \
-                        "0.0052093, 0.0062949, 0.0091932, 0.016907, 0.037379, 0.091842, 0.23706");
+                    values ("0.0055627, 0.0067131, 0.0096855, 0.017395, 0.037784, 0.092153, 0.23729", \
+                        "0.0054272, 0.0065800, 0.0095555, 0.017248, 0.037658, 0.092023, 0.23717", \
+                        "0.0052271, 0.0063673, 0.0093362, 0.017065, 0.037444, 0.091810, 0.23697", \
+                        "0.0049588, 0.0060947, 0.0090471, 0.016793, 0.037217, 0.091604, 0.23675", \
+                        "0.0047607, 0.0058791, 0.0088339, 0.016580, 0.037031, 0.091460, 0.23662", \
+                        "0.0047852, 0.0058881, 0.0088138, 0.016548, 0.037012, 0.091471, 0.23667", \
+                        "0.0052092, 0.0062946, 0.0091931, 0.016907, 0.037379, 0.091842, 0.23706");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0099095, 0.0089536, 0.0062499, -0.0012465, -0.021559, -0.075897, -0.22102", \
-                        "0.0097980, 0.0088474, 0.0061492, -0.0013592, -0.021674, -0.075995, -0.22119", \
-                        "0.0096470, 0.0086582, 0.0059838, -0.0014981, -0.021808, -0.076113, -0.22128", \
-                        "0.0094364, 0.0084548, 0.0057520, -0.0017046, -0.021967, -0.076274, -0.22142", \
-                        "0.0092535, 0.0082556, 0.0055424, -0.0018952, -0.022106, -0.076368, -0.22149", \
-                        "0.0092518, 0.0082356, 0.0054972, -0.0019519, -0.022123, -0.076351, -0.22143", \
-                        "0.0096291, 0.0085942, 0.0058143, -0.0016652, -0.021827, -0.076020, -0.22107");
+                    values ("0.0099112, 0.0089555, 0.0062518, -0.0012448, -0.021557, -0.075895, -0.22102", \
+                        "0.0097997, 0.0088492, 0.0061510, -0.0013579, -0.021672, -0.075993, -0.22119", \
+                        "0.0096487, 0.0086599, 0.0059856, -0.0014963, -0.021807, -0.076111, -0.22128", \
+                        "0.0094383, 0.0084566, 0.0057537, -0.0017029, -0.021966, -0.076273, -0.22142", \
+                        "0.0092552, 0.0082573, 0.0055441, -0.0018985, -0.022105, -0.076367, -0.22149", \
+                        "0.0092521, 0.0082373, 0.0054989, -0.0019501, -0.022121, -0.076349, -0.22143", \
+                        "0.0096308, 0.0085959, 0.0058160, -0.0016636, -0.021825, -0.076018, -0.22107");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsdn_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092720, 0.10251, 0.12609, 0.18519, 0.34044, 0.75402, 1.8581", \
-                        "0.097522, 0.10730, 0.13090, 0.19000, 0.34523, 0.75879, 1.8630", \
-                        "0.10929, 0.11904, 0.14261, 0.20175, 0.35706, 0.77063, 1.8747", \
-                        "0.13789, 0.14759, 0.17114, 0.23038, 0.38590, 0.79965, 1.9038", \
-                        "0.19261, 0.20296, 0.22728, 0.28702, 0.44266, 0.85657, 1.9608", \
-                        "0.27426, 0.28632, 0.31266, 0.37351, 0.53017, 0.94421, 2.0484", \
-                        "0.38651, 0.40273, 0.43487, 0.49958, 0.65635, 1.0712, 2.1757");
+                    values ("0.092732, 0.10252, 0.12611, 0.18521, 0.34045, 0.75404, 1.8581", \
+                        "0.097533, 0.10731, 0.13092, 0.19001, 0.34525, 0.75880, 1.8630", \
+                        "0.10930, 0.11905, 0.14263, 0.20178, 0.35708, 0.77065, 1.8747", \
+                        "0.13789, 0.14759, 0.17115, 0.23039, 0.38590, 0.79966, 1.9038", \
+                        "0.19263, 0.20298, 0.22730, 0.28704, 0.44268, 0.85659, 1.9608", \
+                        "0.27428, 0.28635, 0.31268, 0.37353, 0.53020, 0.94424, 2.0484", \
+                        "0.38655, 0.40276, 0.43491, 0.49961, 0.65639, 1.0713, 2.1758");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097954, 0.10770, 0.13030, 0.18447, 0.32443, 0.69670, 1.6905", \
-                        "0.10360, 0.11334, 0.13597, 0.19012, 0.33011, 0.70240, 1.6962", \
-                        "0.11717, 0.12686, 0.14951, 0.20375, 0.34376, 0.71607, 1.7098", \
-                        "0.14955, 0.15920, 0.18182, 0.23623, 0.37648, 0.74892, 1.7427", \
-                        "0.21661, 0.22684, 0.25036, 0.30530, 0.44585, 0.81848, 1.8124", \
-                        "0.32347, 0.33523, 0.36101, 0.41855, 0.56100, 0.93374, 1.9277", \
-                        "0.48184, 0.49731, 0.52869, 0.59122, 0.73498, 1.1095, 2.1039");
+                    values ("0.097966, 0.10772, 0.13032, 0.18448, 0.32444, 0.69672, 1.6905", \
+                        "0.10361, 0.11335, 0.13599, 0.19014, 0.33012, 0.70241, 1.6962", \
+                        "0.11718, 0.12687, 0.14953, 0.20376, 0.34377, 0.71608, 1.7099", \
+                        "0.14957, 0.15921, 0.18183, 0.23624, 0.37649, 0.74893, 1.7427", \
+                        "0.21662, 0.22685, 0.25038, 0.30532, 0.44587, 0.81850, 1.8124", \
+                        "0.32350, 0.33525, 0.36104, 0.41858, 0.56102, 0.93377, 1.9277", \
+                        "0.48187, 0.49734, 0.52873, 0.59126, 0.73501, 1.1096, 2.1039");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031985, 0.042701, 0.072132, 0.15334, 0.37263, 0.95899, 2.5249", \
-                        "0.031989, 0.042642, 0.072126, 0.15325, 0.37248, 0.95874, 2.5247", \
-                        "0.031984, 0.042727, 0.072156, 0.15324, 0.37239, 0.95885, 2.5248", \
-                        "0.032226, 0.042842, 0.072168, 0.15323, 0.37263, 0.95880, 2.5249", \
-                        "0.035993, 0.046161, 0.074571, 0.15408, 0.37271, 0.95899, 2.5249", \
-                        "0.045003, 0.054419, 0.080355, 0.15705, 0.37424, 0.95920, 2.5248", \
-                        "0.064042, 0.073209, 0.096008, 0.16474, 0.37646, 0.96132, 2.5255");
+                    values ("0.031986, 0.042717, 0.072133, 0.15334, 0.37263, 0.95899, 2.5249", \
+                        "0.031994, 0.042640, 0.072127, 0.15325, 0.37248, 0.95874, 2.5249", \
+                        "0.031985, 0.042727, 0.072157, 0.15326, 0.37240, 0.95885, 2.5248", \
+                        "0.032225, 0.042883, 0.072146, 0.15320, 0.37262, 0.95882, 2.5249", \
+                        "0.035994, 0.046162, 0.074545, 0.15408, 0.37271, 0.95899, 2.5249", \
+                        "0.045004, 0.054421, 0.080357, 0.15705, 0.37424, 0.95920, 2.5248", \
+                        "0.064045, 0.073212, 0.096010, 0.16474, 0.37646, 0.96132, 2.5255");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029141, 0.038462, 0.063219, 0.13093, 0.31642, 0.81492, 2.1461", \
-                        "0.029141, 0.038485, 0.063234, 0.13086, 0.31644, 0.81489, 2.1461", \
-                        "0.029153, 0.038533, 0.063218, 0.13087, 0.31641, 0.81498, 2.1461", \
-                        "0.029377, 0.038651, 0.063373, 0.13091, 0.31635, 0.81485, 2.1462", \
-                        "0.032683, 0.041855, 0.065691, 0.13175, 0.31647, 0.81496, 2.1461", \
-                        "0.041374, 0.050150, 0.072984, 0.13711, 0.31895, 0.81515, 2.1459", \
-                        "0.059193, 0.068271, 0.089588, 0.14769, 0.32315, 0.81840, 2.1471");
+                    values ("0.029157, 0.038464, 0.063222, 0.13094, 0.31642, 0.81492, 2.1461", \
+                        "0.029143, 0.038483, 0.063237, 0.13089, 0.31644, 0.81488, 2.1461", \
+                        "0.029154, 0.038536, 0.063225, 0.13088, 0.31641, 0.81498, 2.1461", \
+                        "0.029392, 0.038673, 0.063380, 0.13090, 0.31635, 0.81485, 2.1462", \
+                        "0.032684, 0.041858, 0.065693, 0.13174, 0.31647, 0.81496, 2.1461", \
+                        "0.041378, 0.050152, 0.072985, 0.13711, 0.31895, 0.81515, 2.1459", \
+                        "0.059194, 0.068274, 0.089591, 0.14769, 0.32315, 0.81840, 2.1471");
                 }
             }
         }

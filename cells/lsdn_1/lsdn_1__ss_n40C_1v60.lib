@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020017;
-            rise_capacitance : 0.0020010;
-            fall_capacitance : 0.0020025;
+            capacitance : 0.0020020;
+            rise_capacitance : 0.0020013;
+            fall_capacitance : 0.0020028;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092785, 0.10546, 0.13791, 0.22207, 0.44482, 1.0388, 2.6248", \
-                        "0.098735, 0.11138, 0.14382, 0.22805, 0.45081, 1.0448, 2.6307", \
-                        "0.11256, 0.12511, 0.15755, 0.24190, 0.46479, 1.0588, 2.6447", \
-                        "0.14521, 0.15764, 0.18994, 0.27447, 0.49769, 1.0919, 2.6779", \
-                        "0.21115, 0.22384, 0.25628, 0.34069, 0.56419, 1.1587, 2.7448", \
-                        "0.32444, 0.33751, 0.37015, 0.45502, 0.67890, 1.2735, 2.8597", \
-                        "0.51892, 0.53346, 0.56731, 0.65197, 0.87583, 1.4712, 3.0574");
+                    values ("0.092795, 0.10548, 0.13792, 0.22209, 0.44483, 1.0388, 2.6248", \
+                        "0.098746, 0.11139, 0.14383, 0.22806, 0.45082, 1.0448, 2.6308", \
+                        "0.11257, 0.12512, 0.15756, 0.24191, 0.46480, 1.0588, 2.6448", \
+                        "0.14522, 0.15765, 0.18995, 0.27448, 0.49771, 1.0919, 2.6779", \
+                        "0.21116, 0.22385, 0.25629, 0.34070, 0.56421, 1.1587, 2.7448", \
+                        "0.32446, 0.33753, 0.37017, 0.45505, 0.67892, 1.2735, 2.8598", \
+                        "0.51895, 0.53349, 0.56734, 0.65200, 0.87587, 1.4712, 3.0575");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11502, 0.12342, 0.14245, 0.18687, 0.30018, 0.60148, 1.4058", \
-                        "0.12200, 0.13042, 0.14949, 0.19392, 0.30724, 0.60849, 1.4128", \
-                        "0.13905, 0.14745, 0.16650, 0.21098, 0.32431, 0.62554, 1.4299", \
-                        "0.17994, 0.18830, 0.20738, 0.25194, 0.36531, 0.66658, 1.4709", \
-                        "0.27609, 0.28442, 0.30351, 0.34821, 0.46180, 0.76317, 1.5675", \
-                        "0.48356, 0.49278, 0.51314, 0.55906, 0.67290, 0.97424, 1.7786", \
-                        "0.88592, 0.89782, 0.92219, 0.97168, 1.0872, 1.3893, 2.1933");
+                    values ("0.11503, 0.12343, 0.14247, 0.18689, 0.30020, 0.60150, 1.4058", \
+                        "0.12201, 0.13043, 0.14950, 0.19393, 0.30726, 0.60851, 1.4128", \
+                        "0.13907, 0.14747, 0.16652, 0.21100, 0.32433, 0.62556, 1.4299", \
+                        "0.17996, 0.18832, 0.20739, 0.25196, 0.36532, 0.66660, 1.4709", \
+                        "0.27610, 0.28443, 0.30353, 0.34823, 0.46182, 0.76319, 1.5675", \
+                        "0.48358, 0.49280, 0.51316, 0.55909, 0.67293, 0.97427, 1.7786", \
+                        "0.88595, 0.89785, 0.92223, 0.97172, 1.0872, 1.3893, 2.1933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037353, 0.052846, 0.094922, 0.20817, 0.51098, 1.3192, 3.4775", \
-                        "0.037274, 0.052888, 0.094986, 0.20822, 0.51085, 1.3193, 3.4775", \
-                        "0.037322, 0.052846, 0.094970, 0.20824, 0.51100, 1.3191, 3.4775", \
-                        "0.037372, 0.052874, 0.095008, 0.20822, 0.51099, 1.3191, 3.4774", \
-                        "0.038987, 0.054231, 0.095667, 0.20829, 0.51103, 1.3193, 3.4775", \
-                        "0.042389, 0.056855, 0.097434, 0.20990, 0.51156, 1.3192, 3.4777", \
-                        "0.051732, 0.064475, 0.10197, 0.21128, 0.51332, 1.3206, 3.4775");
+                    values ("0.037354, 0.052847, 0.094924, 0.20817, 0.51099, 1.3192, 3.4775", \
+                        "0.037276, 0.052888, 0.094987, 0.20822, 0.51085, 1.3193, 3.4775", \
+                        "0.037323, 0.052848, 0.094972, 0.20824, 0.51100, 1.3191, 3.4775", \
+                        "0.037413, 0.052872, 0.095008, 0.20824, 0.51098, 1.3192, 3.4774", \
+                        "0.038988, 0.054235, 0.095668, 0.20829, 0.51103, 1.3193, 3.4775", \
+                        "0.042390, 0.056856, 0.097435, 0.20990, 0.51156, 1.3192, 3.4777", \
+                        "0.051734, 0.064476, 0.10198, 0.21128, 0.51332, 1.3206, 3.4775");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025760, 0.033252, 0.052696, 0.10525, 0.25079, 0.64469, 1.6974", \
-                        "0.025751, 0.033243, 0.052696, 0.10525, 0.25079, 0.64464, 1.6973", \
-                        "0.025765, 0.033220, 0.052695, 0.10521, 0.25077, 0.64470, 1.6973", \
-                        "0.025848, 0.033313, 0.052732, 0.10523, 0.25077, 0.64464, 1.6973", \
-                        "0.026023, 0.033555, 0.052899, 0.10530, 0.25076, 0.64467, 1.6974", \
-                        "0.031124, 0.038307, 0.056787, 0.10742, 0.25113, 0.64466, 1.6973", \
-                        "0.044041, 0.051321, 0.068731, 0.11547, 0.25498, 0.64594, 1.6974");
+                    values ("0.025762, 0.033253, 0.052698, 0.10525, 0.25079, 0.64469, 1.6974", \
+                        "0.025753, 0.033245, 0.052696, 0.10525, 0.25080, 0.64464, 1.6973", \
+                        "0.025767, 0.033222, 0.052697, 0.10522, 0.25077, 0.64470, 1.6973", \
+                        "0.025850, 0.033314, 0.052734, 0.10523, 0.25077, 0.64464, 1.6973", \
+                        "0.026027, 0.033558, 0.052902, 0.10530, 0.25076, 0.64467, 1.6974", \
+                        "0.031125, 0.038309, 0.056788, 0.10742, 0.25113, 0.64466, 1.6973", \
+                        "0.044043, 0.051324, 0.068733, 0.11547, 0.25498, 0.64594, 1.6974");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0053140, 0.0064512, 0.0093985, 0.017092, 0.037465, 0.091836, 0.23696", \
-                        "0.0052549, 0.0063876, 0.0093377, 0.017038, 0.037417, 0.091793, 0.23689", \
-                        "0.0051387, 0.0062591, 0.0092040, 0.016916, 0.037319, 0.091670, 0.23682", \
-                        "0.0049362, 0.0060538, 0.0089864, 0.016709, 0.037135, 0.091510, 0.23664", \
-                        "0.0047339, 0.0058401, 0.0087695, 0.016493, 0.036942, 0.091353, 0.23649", \
-                        "0.0045838, 0.0056839, 0.0085930, 0.016307, 0.036768, 0.091199, 0.23638", \
-                        "0.0044682, 0.0055624, 0.0084622, 0.016159, 0.036608, 0.091068, 0.23627");
+                    values ("0.0053142, 0.0064513, 0.0093986, 0.017092, 0.037470, 0.091836, 0.23697", \
+                        "0.0052551, 0.0063877, 0.0093379, 0.017038, 0.037417, 0.091793, 0.23689", \
+                        "0.0051388, 0.0062592, 0.0092042, 0.016916, 0.037319, 0.091670, 0.23682", \
+                        "0.0049362, 0.0060539, 0.0089865, 0.016718, 0.037136, 0.091510, 0.23664", \
+                        "0.0047339, 0.0058401, 0.0087698, 0.016496, 0.036942, 0.091353, 0.23649", \
+                        "0.0045833, 0.0056843, 0.0085931, 0.016307, 0.036767, 0.091201, 0.23638", \
+                        "0.0044680, 0.0055625, 0.0084622, 0.016159, 0.036608, 0.091068, 0.23627");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0093291, 0.0083414, 0.0055923, -0.0019658, -0.022301, -0.076652, -0.22182", \
-                        "0.0092340, 0.0082514, 0.0055054, -0.0020533, -0.022384, -0.076741, -0.22189", \
-                        "0.0091110, 0.0081259, 0.0053836, -0.0021662, -0.022524, -0.076859, -0.22205", \
-                        "0.0089792, 0.0079820, 0.0052390, -0.0022968, -0.022611, -0.076968, -0.22216", \
-                        "0.0088169, 0.0078125, 0.0050619, -0.0024401, -0.022718, -0.077049, -0.22220", \
-                        "0.0086812, 0.0076656, 0.0049068, -0.0025865, -0.022828, -0.077130, -0.22226", \
-                        "0.0085705, 0.0075454, 0.0047713, -0.0027303, -0.022951, -0.077210, -0.22231");
+                    values ("0.0093309, 0.0083433, 0.0055942, -0.0019639, -0.022299, -0.076650, -0.22182", \
+                        "0.0092358, 0.0082532, 0.0055073, -0.0020514, -0.022381, -0.076739, -0.22189", \
+                        "0.0091128, 0.0081277, 0.0053854, -0.0021643, -0.022523, -0.076857, -0.22205", \
+                        "0.0089810, 0.0079837, 0.0052408, -0.0022950, -0.022609, -0.076966, -0.22216", \
+                        "0.0088186, 0.0078143, 0.0050637, -0.0024360, -0.022716, -0.077047, -0.22219", \
+                        "0.0086830, 0.0076673, 0.0049086, -0.0025848, -0.022826, -0.077128, -0.22226", \
+                        "0.0085722, 0.0075476, 0.0047730, -0.0027286, -0.022949, -0.077208, -0.22231");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092785, 0.10546, 0.13791, 0.22207, 0.44482, 1.0388, 2.6248", \
-                        "0.098735, 0.11138, 0.14382, 0.22805, 0.45081, 1.0448, 2.6307", \
-                        "0.11256, 0.12511, 0.15755, 0.24190, 0.46479, 1.0588, 2.6447", \
-                        "0.14521, 0.15764, 0.18994, 0.27447, 0.49769, 1.0919, 2.6779", \
-                        "0.21115, 0.22384, 0.25628, 0.34069, 0.56419, 1.1587, 2.7448", \
-                        "0.32444, 0.33751, 0.37015, 0.45502, 0.67890, 1.2735, 2.8597", \
-                        "0.51892, 0.53346, 0.56731, 0.65197, 0.87583, 1.4712, 3.0574");
+                    values ("0.092795, 0.10548, 0.13792, 0.22209, 0.44483, 1.0388, 2.6248", \
+                        "0.098746, 0.11139, 0.14383, 0.22806, 0.45082, 1.0448, 2.6308", \
+                        "0.11257, 0.12512, 0.15756, 0.24191, 0.46480, 1.0588, 2.6448", \
+                        "0.14522, 0.15765, 0.18995, 0.27448, 0.49771, 1.0919, 2.6779", \
+                        "0.21116, 0.22385, 0.25629, 0.34070, 0.56421, 1.1587, 2.7448", \
+                        "0.32446, 0.33753, 0.37017, 0.45505, 0.67892, 1.2735, 2.8598", \
+                        "0.51895, 0.53349, 0.56734, 0.65200, 0.87587, 1.4712, 3.0575");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11502, 0.12342, 0.14245, 0.18687, 0.30018, 0.60148, 1.4058", \
-                        "0.12200, 0.13042, 0.14949, 0.19392, 0.30724, 0.60849, 1.4128", \
-                        "0.13905, 0.14745, 0.16650, 0.21098, 0.32431, 0.62554, 1.4299", \
-                        "0.17994, 0.18830, 0.20738, 0.25194, 0.36531, 0.66658, 1.4709", \
-                        "0.27609, 0.28442, 0.30351, 0.34821, 0.46180, 0.76317, 1.5675", \
-                        "0.48356, 0.49278, 0.51314, 0.55906, 0.67290, 0.97424, 1.7786", \
-                        "0.88592, 0.89782, 0.92219, 0.97168, 1.0872, 1.3893, 2.1933");
+                    values ("0.11503, 0.12343, 0.14247, 0.18689, 0.30020, 0.60150, 1.4058", \
+                        "0.12201, 0.13043, 0.14950, 0.19393, 0.30726, 0.60851, 1.4128", \
+                        "0.13907, 0.14747, 0.16652, 0.21100, 0.32433, 0.62556, 1.4299", \
+                        "0.17996, 0.18832, 0.20739, 0.25196, 0.36532, 0.66660, 1.4709", \
+                        "0.27610, 0.28443, 0.30353, 0.34823, 0.46182, 0.76319, 1.5675", \
+                        "0.48358, 0.49280, 0.51316, 0.55909, 0.67293, 0.97427, 1.7786", \
+                        "0.88595, 0.89785, 0.92223, 0.97172, 1.0872, 1.3893, 2.1933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037353, 0.052846, 0.094922, 0.20817, 0.51098, 1.3192, 3.4775", \
-                        "0.037274, 0.052888, 0.094986, 0.20822, 0.51085, 1.3193, 3.4775", \
-                        "0.037322, 0.052846, 0.094970, 0.20824, 0.51100, 1.3191, 3.4775", \
-                        "0.037372, 0.052874, 0.095008, 0.20822, 0.51099, 1.3191, 3.4774", \
-                        "0.038987, 0.054231, 0.095667, 0.20829, 0.51103, 1.3193, 3.4775", \
-                        "0.042389, 0.056855, 0.097434, 0.20990, 0.51156, 1.3192, 3.4777", \
-                        "0.051732, 0.064475, 0.10197, 0.21128, 0.51332, 1.3206, 3.4775");
+                    values ("0.037354, 0.052847, 0.094924, 0.20817, 0.51099, 1.3192, 3.4775", \
+                        "0.037276, 0.052888, 0.094987, 0.20822, 0.51085, 1.3193, 3.4775", \
+                        "0.037323, 0.052848, 0.094972, 0.20824, 0.51100, 1.3191, 3.4775", \
+                        "0.037413, 0.052872, 0.095008, 0.20824, 0.51098, 1.3192, 3.4774", \
+                        "0.038988, 0.054235, 0.095668, 0.20829, 0.51103, 1.3193, 3.4775", \
+                        "0.042390, 0.056856, 0.097435, 0.20990, 0.51156, 1.3192, 3.4777", \
+                        "0.051734, 0.064476, 0.10198, 0.21128, 0.51332, 1.3206, 3.4775");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025760, 0.033252, 0.052696, 0.10525, 0.25079, 0.64469, 1.6974", \
-                        "0.025751, 0.033243, 0.052696, 0.10525, 0.25079, 0.64464, 1.6973", \
-                        "0.025765, 0.033220, 0.052695, 0.10521, 0.25077, 0.64470, 1.6973", \
-                        "0.025848, 0.033313, 0.052732, 0.10523, 0.25077, 0.64464, 1.6973", \
-                        "0.026023, 0.033555, 0.052899, 0.10530, 0.25076, 0.64467, 1.6974", \
-                        "0.031124, 0.038307, 0.056787, 0.10742, 0.25113, 0.64466, 1.6973", \
-                        "0.044041, 0.051321, 0.068731, 0.11547, 0.25498, 0.64594, 1.6974");
+                    values ("0.025762, 0.033253, 0.052698, 0.10525, 0.25079, 0.64469, 1.6974", \
+                        "0.025753, 0.033245, 0.052696, 0.10525, 0.25080, 0.64464, 1.6973", \
+                        "0.025767, 0.033222, 0.052697, 0.10522, 0.25077, 0.64470, 1.6973", \
+                        "0.025850, 0.033314, 0.052734, 0.10523, 0.25077, 0.64464, 1.6973", \
+                        "0.026027, 0.033558, 0.052902, 0.10530, 0.25076, 0.64467, 1.6974", \
+                        "0.031125, 0.038309, 0.056788, 0.10742, 0.25113, 0.64466, 1.6973", \
+                        "0.044043, 0.051324, 0.068733, 0.11547, 0.25498, 0.64594, 1.6974");
                 }
             }
         }

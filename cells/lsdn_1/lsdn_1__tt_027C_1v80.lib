@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_027C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021657;
-            rise_capacitance : 0.0021658;
-            fall_capacitance : 0.0021657;
+            capacitance : 0.0021660;
+            rise_capacitance : 0.0021661;
+            fall_capacitance : 0.0021660;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057376, 0.064434, 0.081903, 0.12636, 0.24347, 0.55526, 1.3876", \
-                        "0.061733, 0.068779, 0.086236, 0.13075, 0.24782, 0.55964, 1.3919", \
-                        "0.072401, 0.079378, 0.096754, 0.14132, 0.25859, 0.57044, 1.4028", \
-                        "0.093554, 0.10070, 0.11822, 0.16283, 0.28027, 0.59218, 1.4245", \
-                        "0.12197, 0.12966, 0.14767, 0.19259, 0.31027, 0.62245, 1.4549", \
-                        "0.15256, 0.16194, 0.18171, 0.22702, 0.34475, 0.65741, 1.4899", \
-                        "0.16775, 0.18045, 0.20552, 0.25416, 0.37169, 0.68418, 1.5173");
+                    values ("0.057383, 0.064441, 0.081909, 0.12637, 0.24347, 0.55526, 1.3876", \
+                        "0.061739, 0.068785, 0.086243, 0.13076, 0.24783, 0.55964, 1.3919", \
+                        "0.072408, 0.079385, 0.096761, 0.14133, 0.25860, 0.57045, 1.4028", \
+                        "0.093562, 0.10071, 0.11823, 0.16284, 0.28028, 0.59218, 1.4245", \
+                        "0.12198, 0.12967, 0.14768, 0.19260, 0.31029, 0.62246, 1.4549", \
+                        "0.15257, 0.16196, 0.18173, 0.22704, 0.34477, 0.65743, 1.4899", \
+                        "0.16778, 0.18047, 0.20555, 0.25419, 0.37172, 0.68420, 1.5173");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065129, 0.071250, 0.085141, 0.11746, 0.19972, 0.41829, 1.0017", \
-                        "0.070452, 0.076565, 0.090454, 0.12278, 0.20508, 0.42368, 1.0071", \
-                        "0.083705, 0.089772, 0.10365, 0.13604, 0.21842, 0.43699, 1.0204", \
-                        "0.11468, 0.12080, 0.13476, 0.16731, 0.24982, 0.46851, 1.0520", \
-                        "0.16999, 0.17697, 0.19219, 0.22607, 0.30916, 0.52786, 1.1114", \
-                        "0.25801, 0.26693, 0.28507, 0.32147, 0.40576, 0.62546, 1.2088", \
-                        "0.39883, 0.41068, 0.43442, 0.47772, 0.56503, 0.78460, 1.3691");
+                    values ("0.065141, 0.071258, 0.085150, 0.11746, 0.19973, 0.41830, 1.0017", \
+                        "0.070460, 0.076573, 0.090463, 0.12279, 0.20509, 0.42369, 1.0071", \
+                        "0.083712, 0.089780, 0.10366, 0.13605, 0.21843, 0.43700, 1.0205", \
+                        "0.11469, 0.12081, 0.13477, 0.16732, 0.24983, 0.46854, 1.0520", \
+                        "0.17000, 0.17698, 0.19220, 0.22609, 0.30918, 0.52787, 1.1114", \
+                        "0.25803, 0.26695, 0.28509, 0.32149, 0.40577, 0.62548, 1.2089", \
+                        "0.39886, 0.41071, 0.43444, 0.47775, 0.56506, 0.78464, 1.3691");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021513, 0.029772, 0.052439, 0.11439, 0.28098, 0.72526, 1.9119", \
-                        "0.021526, 0.029764, 0.052410, 0.11446, 0.28082, 0.72532, 1.9122", \
-                        "0.021569, 0.029846, 0.052445, 0.11444, 0.28083, 0.72529, 1.9118", \
-                        "0.023035, 0.030974, 0.053042, 0.11452, 0.28093, 0.72508, 1.9120", \
-                        "0.026652, 0.033986, 0.054886, 0.11560, 0.28144, 0.72543, 1.9122", \
-                        "0.034941, 0.041708, 0.060075, 0.11711, 0.28230, 0.72609, 1.9123", \
-                        "0.049623, 0.057128, 0.073869, 0.12402, 0.28314, 0.72715, 1.9133");
+                    values ("0.021514, 0.029773, 0.052440, 0.11439, 0.28098, 0.72526, 1.9119", \
+                        "0.021528, 0.029766, 0.052408, 0.11446, 0.28080, 0.72532, 1.9122", \
+                        "0.021570, 0.029847, 0.052441, 0.11443, 0.28083, 0.72530, 1.9118", \
+                        "0.023034, 0.030969, 0.053043, 0.11452, 0.28092, 0.72509, 1.9120", \
+                        "0.026652, 0.033987, 0.054887, 0.11560, 0.28144, 0.72543, 1.9122", \
+                        "0.034944, 0.041710, 0.060065, 0.11711, 0.28230, 0.72609, 1.9123", \
+                        "0.049625, 0.057131, 0.073870, 0.12402, 0.28314, 0.72715, 1.9133");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017518, 0.023000, 0.037268, 0.075915, 0.18259, 0.47068, 1.2404", \
-                        "0.017521, 0.023003, 0.037271, 0.075903, 0.18258, 0.47064, 1.2403", \
-                        "0.017582, 0.023033, 0.037321, 0.075913, 0.18256, 0.47058, 1.2404", \
-                        "0.018233, 0.023583, 0.037648, 0.076040, 0.18260, 0.47059, 1.2402", \
-                        "0.022807, 0.027919, 0.041326, 0.078523, 0.18326, 0.47067, 1.2404", \
-                        "0.031592, 0.036969, 0.049576, 0.083731, 0.18589, 0.47187, 1.2402", \
-                        "0.045569, 0.052304, 0.066287, 0.097409, 0.19115, 0.47355, 1.2418");
+                    values ("0.017522, 0.022983, 0.037269, 0.075916, 0.18259, 0.47068, 1.2404", \
+                        "0.017522, 0.023004, 0.037272, 0.075904, 0.18258, 0.47065, 1.2403", \
+                        "0.017582, 0.023036, 0.037322, 0.075909, 0.18256, 0.47058, 1.2404", \
+                        "0.018237, 0.023581, 0.037649, 0.076040, 0.18260, 0.47061, 1.2403", \
+                        "0.022808, 0.027920, 0.041327, 0.078524, 0.18326, 0.47067, 1.2404", \
+                        "0.031595, 0.036971, 0.049578, 0.083733, 0.18589, 0.47187, 1.2402", \
+                        "0.045571, 0.052307, 0.066291, 0.097413, 0.19115, 0.47355, 1.2418");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsdn_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0066124, 0.0080835, 0.011871, 0.021659, 0.047465, 0.11629, 0.30000", \
-                        "0.0064113, 0.0078758, 0.011659, 0.021456, 0.047271, 0.11610, 0.29980", \
-                        "0.0061006, 0.0075525, 0.011320, 0.021142, 0.046970, 0.11583, 0.29949", \
-                        "0.0058112, 0.0072354, 0.010979, 0.020805, 0.046704, 0.11557, 0.29928", \
+                    values ("0.0066125, 0.0080836, 0.011871, 0.021659, 0.047465, 0.11629, 0.30000", \
+                        "0.0064114, 0.0078759, 0.011659, 0.021456, 0.047286, 0.11610, 0.29980", \
+                        "0.0061007, 0.0075526, 0.011320, 0.021134, 0.046971, 0.11583, 0.29949", \
+                        "0.0058112, 0.0072355, 0.010979, 0.020809, 0.046704, 0.11557, 0.29928", \
                         "0.0056895, 0.0070896, 0.010810, 0.020633, 0.046564, 0.11547, 0.29922", \
-                        "0.0059526, 0.0073343, 0.011021, 0.020806, 0.046741, 0.11567, 0.29947", \
-                        "0.0071041, 0.0084637, 0.012107, 0.021842, 0.047756, 0.11672, 0.30055");
+                        "0.0059522, 0.0073342, 0.011020, 0.020806, 0.046741, 0.11567, 0.29947", \
+                        "0.0071039, 0.0084635, 0.012107, 0.021842, 0.047756, 0.11672, 0.30055");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012194, 0.010981, 0.0075645, -0.0019316, -0.027625, -0.096396, -0.28009", \
-                        "0.011989, 0.010777, 0.0073641, -0.0021288, -0.027819, -0.096588, -0.28026", \
-                        "0.011751, 0.010517, 0.0071034, -0.0023574, -0.028033, -0.096795, -0.28048", \
-                        "0.011514, 0.010263, 0.0068399, -0.0025986, -0.028219, -0.096948, -0.28060", \
-                        "0.011435, 0.010167, 0.0067106, -0.0027035, -0.028266, -0.096934, -0.28057", \
-                        "0.011731, 0.010428, 0.0069323, -0.0025069, -0.028028, -0.096645, -0.28025", \
-                        "0.012878, 0.011541, 0.0079992, -0.0014919, -0.027021, -0.095604, -0.27918");
+                    values ("0.012196, 0.010983, 0.0075668, -0.0019293, -0.027623, -0.096393, -0.28009", \
+                        "0.011991, 0.010779, 0.0073665, -0.0021265, -0.027817, -0.096589, -0.28026", \
+                        "0.011753, 0.010519, 0.0071056, -0.0023656, -0.028030, -0.096792, -0.28048", \
+                        "0.011516, 0.010266, 0.0068421, -0.0025925, -0.028206, -0.096913, -0.28060", \
+                        "0.011437, 0.010169, 0.0067163, -0.0027027, -0.028264, -0.096932, -0.28056", \
+                        "0.011733, 0.010430, 0.0069350, -0.0025048, -0.028026, -0.096643, -0.28026", \
+                        "0.012880, 0.011543, 0.0080011, -0.0014898, -0.027019, -0.095602, -0.27917");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057376, 0.064434, 0.081903, 0.12636, 0.24347, 0.55526, 1.3876", \
-                        "0.061733, 0.068779, 0.086236, 0.13075, 0.24782, 0.55964, 1.3919", \
-                        "0.072401, 0.079378, 0.096754, 0.14132, 0.25859, 0.57044, 1.4028", \
-                        "0.093554, 0.10070, 0.11822, 0.16283, 0.28027, 0.59218, 1.4245", \
-                        "0.12197, 0.12966, 0.14767, 0.19259, 0.31027, 0.62245, 1.4549", \
-                        "0.15256, 0.16194, 0.18171, 0.22702, 0.34475, 0.65741, 1.4899", \
-                        "0.16775, 0.18045, 0.20552, 0.25416, 0.37169, 0.68418, 1.5173");
+                    values ("0.057383, 0.064441, 0.081909, 0.12637, 0.24347, 0.55526, 1.3876", \
+                        "0.061739, 0.068785, 0.086243, 0.13076, 0.24783, 0.55964, 1.3919", \
+                        "0.072408, 0.079385, 0.096761, 0.14133, 0.25860, 0.57045, 1.4028", \
+                        "0.093562, 0.10071, 0.11823, 0.16284, 0.28028, 0.59218, 1.4245", \
+                        "0.12198, 0.12967, 0.14768, 0.19260, 0.31029, 0.62246, 1.4549", \
+                        "0.15257, 0.16196, 0.18173, 0.22704, 0.34477, 0.65743, 1.4899", \
+                        "0.16778, 0.18047, 0.20555, 0.25419, 0.37172, 0.68420, 1.5173");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065129, 0.071250, 0.085141, 0.11746, 0.19972, 0.41829, 1.0017", \
-                        "0.070452, 0.076565, 0.090454, 0.12278, 0.20508, 0.42368, 1.0071", \
-                        "0.083705, 0.089772, 0.10365, 0.13604, 0.21842, 0.43699, 1.0204", \
-                        "0.11468, 0.12080, 0.13476, 0.16731, 0.24982, 0.46851, 1.0520", \
-                        "0.16999, 0.17697, 0.19219, 0.22607, 0.30916, 0.52786, 1.1114", \
-                        "0.25801, 0.26693, 0.28507, 0.32147, 0.40576, 0.62546, 1.2088", \
-                        "0.39883, 0.41068, 0.43442, 0.47772, 0.56503, 0.78460, 1.3691");
+                    values ("0.065141, 0.071258, 0.085150, 0.11746, 0.19973, 0.41830, 1.0017", \
+                        "0.070460, 0.076573, 0.090463, 0.12279, 0.20509, 0.42369, 1.0071", \
+                        "0.083712, 0.089780, 0.10366, 0.13605, 0.21843, 0.43700, 1.0205", \
+                        "0.11469, 0.12081, 0.13477, 0.16732, 0.24983, 0.46854, 1.0520", \
+                        "0.17000, 0.17698, 0.19220, 0.22609, 0.30918, 0.52787, 1.1114", \
+                        "0.25803, 0.26695, 0.28509, 0.32149, 0.40577, 0.62548, 1.2089", \
+                        "0.39886, 0.41071, 0.43444, 0.47775, 0.56506, 0.78464, 1.3691");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021513, 0.029772, 0.052439, 0.11439, 0.28098, 0.72526, 1.9119", \
-                        "0.021526, 0.029764, 0.052410, 0.11446, 0.28082, 0.72532, 1.9122", \
-                        "0.021569, 0.029846, 0.052445, 0.11444, 0.28083, 0.72529, 1.9118", \
-                        "0.023035, 0.030974, 0.053042, 0.11452, 0.28093, 0.72508, 1.9120", \
-                        "0.026652, 0.033986, 0.054886, 0.11560, 0.28144, 0.72543, 1.9122", \
-                        "0.034941, 0.041708, 0.060075, 0.11711, 0.28230, 0.72609, 1.9123", \
-                        "0.049623, 0.057128, 0.073869, 0.12402, 0.28314, 0.72715, 1.9133");
+                    values ("0.021514, 0.029773, 0.052440, 0.11439, 0.28098, 0.72526, 1.9119", \
+                        "0.021528, 0.029766, 0.052408, 0.11446, 0.28080, 0.72532, 1.9122", \
+                        "0.021570, 0.029847, 0.052441, 0.11443, 0.28083, 0.72530, 1.9118", \
+                        "0.023034, 0.030969, 0.053043, 0.11452, 0.28092, 0.72509, 1.9120", \
+                        "0.026652, 0.033987, 0.054887, 0.11560, 0.28144, 0.72543, 1.9122", \
+                        "0.034944, 0.041710, 0.060065, 0.11711, 0.28230, 0.72609, 1.9123", \
+                        "0.049625, 0.057131, 0.073870, 0.12402, 0.28314, 0.72715, 1.9133");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017518, 0.023000, 0.037268, 0.075915, 0.18259, 0.47068, 1.2404", \
-                        "0.017521, 0.023003, 0.037271, 0.075903, 0.18258, 0.47064, 1.2403", \
-                        "0.017582, 0.023033, 0.037321, 0.075913, 0.18256, 0.47058, 1.2404", \
-                        "0.018233, 0.023583, 0.037648, 0.076040, 0.18260, 0.47059, 1.2402", \
-                        "0.022807, 0.027919, 0.041326, 0.078523, 0.18326, 0.47067, 1.2404", \
-                        "0.031592, 0.036969, 0.049576, 0.083731, 0.18589, 0.47187, 1.2402", \
-                        "0.045569, 0.052304, 0.066287, 0.097409, 0.19115, 0.47355, 1.2418");
+                    values ("0.017522, 0.022983, 0.037269, 0.075916, 0.18259, 0.47068, 1.2404", \
+                        "0.017522, 0.023004, 0.037272, 0.075904, 0.18258, 0.47065, 1.2403", \
+                        "0.017582, 0.023036, 0.037322, 0.075909, 0.18256, 0.47058, 1.2404", \
+                        "0.018237, 0.023581, 0.037649, 0.076040, 0.18260, 0.47061, 1.2403", \
+                        "0.022808, 0.027920, 0.041327, 0.078524, 0.18326, 0.47067, 1.2404", \
+                        "0.031595, 0.036971, 0.049578, 0.083733, 0.18589, 0.47187, 1.2402", \
+                        "0.045571, 0.052307, 0.066291, 0.097413, 0.19115, 0.47355, 1.2418");
                 }
             }
         }

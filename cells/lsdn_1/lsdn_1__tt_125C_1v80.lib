@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_125C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0022479;
-            rise_capacitance : 0.0022482;
-            fall_capacitance : 0.0022476;
+            capacitance : 0.0022482;
+            rise_capacitance : 0.0022485;
+            fall_capacitance : 0.0022479;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059083, 0.065816, 0.081933, 0.12204, 0.22712, 0.50693, 1.2539", \
-                        "0.062932, 0.069643, 0.085754, 0.12588, 0.23100, 0.51089, 1.2577", \
-                        "0.072767, 0.079413, 0.095452, 0.13563, 0.24094, 0.52079, 1.2677", \
-                        "0.092289, 0.099180, 0.11550, 0.15574, 0.26106, 0.54108, 1.2881", \
-                        "0.11775, 0.12546, 0.14264, 0.18344, 0.28924, 0.56931, 1.3163", \
-                        "0.14705, 0.15663, 0.17631, 0.21846, 0.32427, 0.60497, 1.3520", \
-                        "0.17362, 0.18611, 0.21150, 0.25922, 0.36711, 0.64870, 1.3965");
+                    values ("0.059090, 0.065823, 0.081940, 0.12205, 0.22713, 0.50694, 1.2539", \
+                        "0.062939, 0.069652, 0.085761, 0.12589, 0.23101, 0.51090, 1.2577", \
+                        "0.072775, 0.079419, 0.095460, 0.13563, 0.24094, 0.52080, 1.2677", \
+                        "0.092298, 0.099188, 0.11551, 0.15575, 0.26107, 0.54109, 1.2881", \
+                        "0.11776, 0.12547, 0.14266, 0.18345, 0.28925, 0.56932, 1.3163", \
+                        "0.14706, 0.15664, 0.17632, 0.21847, 0.32429, 0.60499, 1.3521", \
+                        "0.17364, 0.18613, 0.21153, 0.25924, 0.36713, 0.64872, 1.3965");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063425, 0.070080, 0.085362, 0.12140, 0.21384, 0.45954, 1.1152", \
-                        "0.067962, 0.074595, 0.089874, 0.12595, 0.21845, 0.46411, 1.1197", \
-                        "0.079372, 0.085955, 0.10122, 0.13737, 0.22998, 0.47570, 1.1314", \
-                        "0.10412, 0.11091, 0.12642, 0.16277, 0.25555, 0.50137, 1.1571", \
-                        "0.14126, 0.14894, 0.16585, 0.20377, 0.29738, 0.54324, 1.1990", \
-                        "0.19427, 0.20358, 0.22304, 0.26331, 0.35784, 0.60490, 1.2605", \
-                        "0.27399, 0.28552, 0.30969, 0.35585, 0.45362, 0.70090, 1.3579");
+                    values ("0.063441, 0.070087, 0.085370, 0.12141, 0.21385, 0.45955, 1.1152", \
+                        "0.067969, 0.074602, 0.089882, 0.12595, 0.21846, 0.46412, 1.1198", \
+                        "0.079380, 0.085963, 0.10123, 0.13738, 0.22999, 0.47571, 1.1314", \
+                        "0.10413, 0.11092, 0.12643, 0.16278, 0.25556, 0.50139, 1.1571", \
+                        "0.14127, 0.14895, 0.16587, 0.20378, 0.29739, 0.54325, 1.1990", \
+                        "0.19428, 0.20359, 0.22305, 0.26333, 0.35786, 0.60492, 1.2606", \
+                        "0.27401, 0.28554, 0.30971, 0.35587, 0.45365, 0.70093, 1.3579");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021803, 0.029213, 0.049433, 0.10563, 0.25751, 0.66437, 1.7497", \
-                        "0.021825, 0.029227, 0.049455, 0.10560, 0.25760, 0.66408, 1.7498", \
-                        "0.021926, 0.029297, 0.049457, 0.10552, 0.25778, 0.66424, 1.7499", \
-                        "0.023857, 0.030934, 0.050397, 0.10584, 0.25786, 0.66434, 1.7497", \
-                        "0.028672, 0.035232, 0.053443, 0.10733, 0.25827, 0.66435, 1.7500", \
-                        "0.037447, 0.043982, 0.060737, 0.11066, 0.25936, 0.66534, 1.7497", \
-                        "0.051105, 0.059529, 0.077197, 0.12213, 0.26422, 0.66763, 1.7513");
+                    values ("0.021805, 0.029214, 0.049434, 0.10563, 0.25750, 0.66437, 1.7497", \
+                        "0.021826, 0.029220, 0.049456, 0.10560, 0.25760, 0.66409, 1.7498", \
+                        "0.021935, 0.029298, 0.049457, 0.10552, 0.25778, 0.66424, 1.7500", \
+                        "0.023858, 0.030937, 0.050394, 0.10584, 0.25786, 0.66434, 1.7496", \
+                        "0.028673, 0.035234, 0.053444, 0.10733, 0.25826, 0.66435, 1.7500", \
+                        "0.037448, 0.043983, 0.060739, 0.11066, 0.25936, 0.66534, 1.7497", \
+                        "0.051108, 0.059532, 0.077199, 0.12213, 0.26423, 0.66763, 1.7513");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019198, 0.025397, 0.041699, 0.086200, 0.20861, 0.53798, 1.4185", \
-                        "0.019213, 0.025372, 0.041733, 0.086187, 0.20857, 0.53798, 1.4184", \
-                        "0.019300, 0.025498, 0.041763, 0.086177, 0.20857, 0.53795, 1.4185", \
-                        "0.020937, 0.026938, 0.042643, 0.086477, 0.20859, 0.53815, 1.4185", \
-                        "0.025556, 0.031590, 0.046960, 0.089677, 0.20959, 0.53821, 1.4186", \
-                        "0.033429, 0.039792, 0.054652, 0.094626, 0.21214, 0.53980, 1.4187", \
-                        "0.045409, 0.053111, 0.069346, 0.10716, 0.21788, 0.54164, 1.4204");
+                    values ("0.019195, 0.025399, 0.041687, 0.086201, 0.20861, 0.53798, 1.4185", \
+                        "0.019214, 0.025407, 0.041733, 0.086188, 0.20858, 0.53798, 1.4184", \
+                        "0.019301, 0.025501, 0.041761, 0.086179, 0.20858, 0.53795, 1.4185", \
+                        "0.020938, 0.026940, 0.042643, 0.086479, 0.20860, 0.53802, 1.4185", \
+                        "0.025557, 0.031593, 0.046961, 0.089678, 0.20959, 0.53820, 1.4186", \
+                        "0.033431, 0.039794, 0.054655, 0.094628, 0.21214, 0.53980, 1.4187", \
+                        "0.045412, 0.053114, 0.069349, 0.10717, 0.21788, 0.54164, 1.4204");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsdn_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0067627, 0.0082397, 0.012031, 0.021803, 0.047591, 0.11643, 0.30019", \
-                        "0.0065382, 0.0080012, 0.011790, 0.021596, 0.047430, 0.11625, 0.29996", \
-                        "0.0062529, 0.0076961, 0.011458, 0.021293, 0.047158, 0.11599, 0.29966", \
+                    values ("0.0067629, 0.0082398, 0.012031, 0.021803, 0.047624, 0.11643, 0.30019", \
+                        "0.0065383, 0.0080013, 0.011790, 0.021596, 0.047430, 0.11625, 0.29996", \
+                        "0.0062530, 0.0076961, 0.011458, 0.021293, 0.047165, 0.11599, 0.29966", \
                         "0.0061323, 0.0075451, 0.011282, 0.021116, 0.047009, 0.11587, 0.29961", \
-                        "0.0065744, 0.0079450, 0.011633, 0.021435, 0.047362, 0.11627, 0.30002", \
-                        "0.0084319, 0.0097645, 0.013382, 0.023104, 0.048998, 0.11793, 0.30173", \
-                        "0.013734, 0.015014, 0.018534, 0.028129, 0.053935, 0.12282, 0.30666");
+                        "0.0065744, 0.0079449, 0.011633, 0.021436, 0.047362, 0.11627, 0.30002", \
+                        "0.0084318, 0.0097643, 0.013382, 0.023104, 0.048998, 0.11793, 0.30172", \
+                        "0.013734, 0.015014, 0.018534, 0.028128, 0.053934, 0.12282, 0.30666");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012641, 0.011430, 0.0080280, -0.0014417, -0.027101, -0.095874, -0.27956", \
-                        "0.012459, 0.011196, 0.0078207, -0.0016453, -0.027313, -0.096074, -0.27976", \
-                        "0.012210, 0.010978, 0.0075681, -0.0018699, -0.027492, -0.096263, -0.27989", \
-                        "0.012153, 0.010890, 0.0074531, -0.0019629, -0.027539, -0.096241, -0.27990", \
-                        "0.012673, 0.011371, 0.0078890, -0.0015373, -0.027090, -0.095724, -0.27936", \
-                        "0.014559, 0.013207, 0.0096511, 0.00015592, -0.025386, -0.094003, -0.27758", \
-                        "0.019779, 0.018356, 0.014687, 0.0050754, -0.020533, -0.089141, -0.27271");
+                    values ("0.012644, 0.011433, 0.0080303, -0.0014394, -0.027107, -0.095871, -0.27955", \
+                        "0.012462, 0.011202, 0.0078230, -0.0016428, -0.027311, -0.096072, -0.27976", \
+                        "0.012212, 0.010980, 0.0075703, -0.0018676, -0.027490, -0.096261, -0.27989", \
+                        "0.012155, 0.010892, 0.0074553, -0.0019607, -0.027537, -0.096239, -0.27990", \
+                        "0.012675, 0.011374, 0.0078885, -0.0015367, -0.027087, -0.095722, -0.27935", \
+                        "0.014560, 0.013209, 0.0096513, 0.00015797, -0.025384, -0.094000, -0.27758", \
+                        "0.019782, 0.018358, 0.014689, 0.0050774, -0.020531, -0.089139, -0.27271");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059083, 0.065816, 0.081933, 0.12204, 0.22712, 0.50693, 1.2539", \
-                        "0.062932, 0.069643, 0.085754, 0.12588, 0.23100, 0.51089, 1.2577", \
-                        "0.072767, 0.079413, 0.095452, 0.13563, 0.24094, 0.52079, 1.2677", \
-                        "0.092289, 0.099180, 0.11550, 0.15574, 0.26106, 0.54108, 1.2881", \
-                        "0.11775, 0.12546, 0.14264, 0.18344, 0.28924, 0.56931, 1.3163", \
-                        "0.14705, 0.15663, 0.17631, 0.21846, 0.32427, 0.60497, 1.3520", \
-                        "0.17362, 0.18611, 0.21150, 0.25922, 0.36711, 0.64870, 1.3965");
+                    values ("0.059090, 0.065823, 0.081940, 0.12205, 0.22713, 0.50694, 1.2539", \
+                        "0.062939, 0.069652, 0.085761, 0.12589, 0.23101, 0.51090, 1.2577", \
+                        "0.072775, 0.079419, 0.095460, 0.13563, 0.24094, 0.52080, 1.2677", \
+                        "0.092298, 0.099188, 0.11551, 0.15575, 0.26107, 0.54109, 1.2881", \
+                        "0.11776, 0.12547, 0.14266, 0.18345, 0.28925, 0.56932, 1.3163", \
+                        "0.14706, 0.15664, 0.17632, 0.21847, 0.32429, 0.60499, 1.3521", \
+                        "0.17364, 0.18613, 0.21153, 0.25924, 0.36713, 0.64872, 1.3965");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063425, 0.070080, 0.085362, 0.12140, 0.21384, 0.45954, 1.1152", \
-                        "0.067962, 0.074595, 0.089874, 0.12595, 0.21845, 0.46411, 1.1197", \
-                        "0.079372, 0.085955, 0.10122, 0.13737, 0.22998, 0.47570, 1.1314", \
-                        "0.10412, 0.11091, 0.12642, 0.16277, 0.25555, 0.50137, 1.1571", \
-                        "0.14126, 0.14894, 0.16585, 0.20377, 0.29738, 0.54324, 1.1990", \
-                        "0.19427, 0.20358, 0.22304, 0.26331, 0.35784, 0.60490, 1.2605", \
-                        "0.27399, 0.28552, 0.30969, 0.35585, 0.45362, 0.70090, 1.3579");
+                    values ("0.063441, 0.070087, 0.085370, 0.12141, 0.21385, 0.45955, 1.1152", \
+                        "0.067969, 0.074602, 0.089882, 0.12595, 0.21846, 0.46412, 1.1198", \
+                        "0.079380, 0.085963, 0.10123, 0.13738, 0.22999, 0.47571, 1.1314", \
+                        "0.10413, 0.11092, 0.12643, 0.16278, 0.25556, 0.50139, 1.1571", \
+                        "0.14127, 0.14895, 0.16587, 0.20378, 0.29739, 0.54325, 1.1990", \
+                        "0.19428, 0.20359, 0.22305, 0.26333, 0.35786, 0.60492, 1.2606", \
+                        "0.27401, 0.28554, 0.30971, 0.35587, 0.45365, 0.70093, 1.3579");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021803, 0.029213, 0.049433, 0.10563, 0.25751, 0.66437, 1.7497", \
-                        "0.021825, 0.029227, 0.049455, 0.10560, 0.25760, 0.66408, 1.7498", \
-                        "0.021926, 0.029297, 0.049457, 0.10552, 0.25778, 0.66424, 1.7499", \
-                        "0.023857, 0.030934, 0.050397, 0.10584, 0.25786, 0.66434, 1.7497", \
-                        "0.028672, 0.035232, 0.053443, 0.10733, 0.25827, 0.66435, 1.7500", \
-                        "0.037447, 0.043982, 0.060737, 0.11066, 0.25936, 0.66534, 1.7497", \
-                        "0.051105, 0.059529, 0.077197, 0.12213, 0.26422, 0.66763, 1.7513");
+                    values ("0.021805, 0.029214, 0.049434, 0.10563, 0.25750, 0.66437, 1.7497", \
+                        "0.021826, 0.029220, 0.049456, 0.10560, 0.25760, 0.66409, 1.7498", \
+                        "0.021935, 0.029298, 0.049457, 0.10552, 0.25778, 0.66424, 1.7500", \
+                        "0.023858, 0.030937, 0.050394, 0.10584, 0.25786, 0.66434, 1.7496", \
+                        "0.028673, 0.035234, 0.053444, 0.10733, 0.25826, 0.66435, 1.7500", \
+                        "0.037448, 0.043983, 0.060739, 0.11066, 0.25936, 0.66534, 1.7497", \
+                        "0.051108, 0.059532, 0.077199, 0.12213, 0.26423, 0.66763, 1.7513");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019198, 0.025397, 0.041699, 0.086200, 0.20861, 0.53798, 1.4185", \
-                        "0.019213, 0.025372, 0.041733, 0.086187, 0.20857, 0.53798, 1.4184", \
-                        "0.019300, 0.025498, 0.041763, 0.086177, 0.20857, 0.53795, 1.4185", \
-                        "0.020937, 0.026938, 0.042643, 0.086477, 0.20859, 0.53815, 1.4185", \
-                        "0.025556, 0.031590, 0.046960, 0.089677, 0.20959, 0.53821, 1.4186", \
-                        "0.033429, 0.039792, 0.054652, 0.094626, 0.21214, 0.53980, 1.4187", \
-                        "0.045409, 0.053111, 0.069346, 0.10716, 0.21788, 0.54164, 1.4204");
+                    values ("0.019195, 0.025399, 0.041687, 0.086201, 0.20861, 0.53798, 1.4185", \
+                        "0.019214, 0.025407, 0.041733, 0.086188, 0.20858, 0.53798, 1.4184", \
+                        "0.019301, 0.025501, 0.041761, 0.086179, 0.20858, 0.53795, 1.4185", \
+                        "0.020938, 0.026940, 0.042643, 0.086479, 0.20860, 0.53802, 1.4185", \
+                        "0.025557, 0.031593, 0.046961, 0.089678, 0.20959, 0.53820, 1.4186", \
+                        "0.033431, 0.039794, 0.054655, 0.094628, 0.21214, 0.53980, 1.4187", \
+                        "0.045412, 0.053114, 0.069349, 0.10717, 0.21788, 0.54164, 1.4204");
                 }
             }
         }

@@ -25,16 +25,16 @@ Leakage (average over input states): 0.0411 nW at tt_027C_1v80, 0.1151 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.272 / 0.426 | 0.147 / 0.095 | 0.0336 / 0.0309 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.441 / 0.641 | 0.233 / 0.149 | 0.0273 / 0.0251 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.271 / 0.410 | 0.147 / 0.096 | 0.0363 / 0.0286 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.433 / 0.614 | 0.233 / 0.154 | 0.0294 / 0.0231 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.272 / 0.426 | 0.147 / 0.095 | 0.0337 / 0.0309 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.441 / 0.641 | 0.233 / 0.149 | 0.0273 / 0.0250 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.271 / 0.410 | 0.147 / 0.096 | 0.0364 / 0.0287 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.433 / 0.614 | 0.233 / 0.154 | 0.0295 / 0.0231 | - | - | - |
 | CIN->COUT | tt_027C_1v80 | 0.264 / 0.383 | 0.146 / 0.099 | 0.0388 / 0.0258 | - | - | - |
 | CIN->COUT | ss_125C_1v60 | 0.422 / 0.573 | 0.232 / 0.160 | 0.0313 / 0.0210 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.625 / 0.472 | 0.183 / 0.111 | 0.0601 / 0.0125 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.926 / 0.708 | 0.259 / 0.170 | 0.0479 / 0.0102 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.606 / 0.468 | 0.183 / 0.112 | 0.0578 / 0.0101 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.894 / 0.697 | 0.260 / 0.170 | 0.0460 / 0.0082 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.625 / 0.473 | 0.183 / 0.111 | 0.0601 / 0.0125 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.926 / 0.709 | 0.259 / 0.170 | 0.0479 / 0.0102 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.606 / 0.469 | 0.183 / 0.112 | 0.0578 / 0.0101 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.895 / 0.698 | 0.260 / 0.170 | 0.0461 / 0.0082 | - | - | - |
 | CIN->SUM | tt_027C_1v80 | 0.582 / 0.437 | 0.183 / 0.111 | 0.0550 / 0.0094 | - | - | - |
 | CIN->SUM | ss_125C_1v60 | 0.859 / 0.670 | 0.260 / 0.170 | 0.0439 / 0.0081 | - | - | - |
 
@@ -56,30 +56,30 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.422 / 0.573 | 0.232 / 0.146 |
 | CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.264 / 0.358 | 0.146 / 0.099 |
 | CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.421 / 0.545 | 0.231 / 0.160 |
-| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.260 / 0.472 | 0.180 / 0.111 |
-| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.387 / 0.708 | 0.254 / 0.170 |
+| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.260 / 0.473 | 0.180 / 0.111 |
+| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.388 / 0.709 | 0.254 / 0.170 |
 | A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.625 / 0.418 | 0.182 / 0.090 |
-| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.926 / 0.655 | 0.257 / 0.140 |
+| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.926 / 0.656 | 0.257 / 0.140 |
 | A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.621 / 0.398 | 0.181 / 0.101 |
-| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.919 / 0.634 | 0.254 / 0.158 |
-| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.289 / 0.363 | 0.183 / 0.092 |
-| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.454 / 0.530 | 0.259 / 0.142 |
-| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.257 / 0.468 | 0.179 / 0.112 |
-| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.385 / 0.697 | 0.252 / 0.170 |
+| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.920 / 0.634 | 0.254 / 0.158 |
+| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.289 / 0.364 | 0.183 / 0.092 |
+| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.454 / 0.531 | 0.259 / 0.142 |
+| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.257 / 0.469 | 0.180 / 0.112 |
+| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.385 / 0.698 | 0.252 / 0.170 |
 | B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.606 / 0.434 | 0.182 / 0.092 |
-| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.894 / 0.677 | 0.257 / 0.142 |
+| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.895 / 0.677 | 0.257 / 0.142 |
 | B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.586 / 0.396 | 0.182 / 0.100 |
 | B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.874 / 0.625 | 0.256 / 0.156 |
-| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.290 / 0.339 | 0.183 / 0.090 |
-| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.448 / 0.499 | 0.260 / 0.140 |
+| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.290 / 0.340 | 0.183 / 0.091 |
+| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.449 / 0.499 | 0.260 / 0.140 |
 | CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.255 / 0.437 | 0.180 / 0.111 |
 | CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.382 / 0.655 | 0.254 / 0.170 |
 | CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.582 / 0.433 | 0.181 / 0.092 |
 | CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.859 / 0.670 | 0.254 / 0.142 |
 | CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.571 / 0.407 | 0.182 / 0.090 |
-| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.853 / 0.634 | 0.256 / 0.140 |
-| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.289 / 0.311 | 0.183 / 0.098 |
-| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.443 / 0.463 | 0.260 / 0.152 |
+| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.854 / 0.634 | 0.256 / 0.140 |
+| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.290 / 0.312 | 0.183 / 0.098 |
+| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.443 / 0.464 | 0.260 / 0.153 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B&!CIN`, negative_unate when `!B&CIN`, negative_unate when `B&!CIN`, positive_unate when `B&CIN`: by the function `SUM = (!A&!B&CIN)|(!A&B&!CIN)|(A&!B&!CIN)|(A&B&CIN)`, with `!B&!CIN` a rising A takes SUM from 0 to 1, and with `!B&CIN` a rising A takes SUM from 1 to 0, and with `B&!CIN` a rising A takes SUM from 1 to 0, and with `B&CIN` a rising A takes SUM from 0 to 1. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

@@ -15,7 +15,7 @@ Mirror full adder, SUM = A xor B xor CIN, COUT = majority(A, B, CIN).
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
 | A | input | 0.00868 | 0.00856 |
-| B | input | 0.00796 | 0.00786 |
+| B | input | 0.00796 | 0.00787 |
 | CIN | input | 0.00590 | 0.00583 |
 | COUT | output | - | - |
 | SUM | output | - | - |
@@ -28,14 +28,14 @@ Leakage (average over input states): 0.0443 nW at tt_027C_1v80, 0.1253 nW at ss_
 | A->COUT | tt_027C_1v80 | 0.248 / 0.444 | 0.104 / 0.092 | 0.0399 / 0.0375 | - | - | - |
 | A->COUT | ss_125C_1v60 | 0.387 / 0.658 | 0.152 / 0.135 | 0.0322 / 0.0303 | - | - | - |
 | B->COUT | tt_027C_1v80 | 0.248 / 0.427 | 0.105 / 0.093 | 0.0426 / 0.0346 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.380 / 0.629 | 0.155 / 0.140 | 0.0343 / 0.0278 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.380 / 0.629 | 0.155 / 0.140 | 0.0343 / 0.0279 | - | - | - |
 | CIN->COUT | tt_027C_1v80 | 0.243 / 0.409 | 0.105 / 0.095 | 0.0453 / 0.0321 | - | - | - |
-| CIN->COUT | ss_125C_1v60 | 0.371 / 0.601 | 0.155 / 0.145 | 0.0363 / 0.0260 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.627 / 0.510 | 0.107 / 0.098 | 0.0670 / 0.0177 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.936 / 0.765 | 0.159 / 0.145 | 0.0535 / 0.0142 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.607 / 0.503 | 0.108 / 0.099 | 0.0641 / 0.0152 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.903 / 0.749 | 0.159 / 0.146 | 0.0510 / 0.0121 | - | - | - |
-| CIN->SUM | tt_027C_1v80 | 0.591 / 0.469 | 0.107 / 0.098 | 0.0615 / 0.0158 | - | - | - |
+| CIN->COUT | ss_125C_1v60 | 0.371 / 0.602 | 0.155 / 0.145 | 0.0363 / 0.0260 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.627 / 0.510 | 0.107 / 0.098 | 0.0670 / 0.0176 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.937 / 0.765 | 0.159 / 0.145 | 0.0535 / 0.0142 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.607 / 0.503 | 0.107 / 0.099 | 0.0641 / 0.0152 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.903 / 0.749 | 0.159 / 0.146 | 0.0511 / 0.0121 | - | - | - |
+| CIN->SUM | tt_027C_1v80 | 0.591 / 0.469 | 0.107 / 0.098 | 0.0616 / 0.0158 | - | - | - |
 | CIN->SUM | ss_125C_1v60 | 0.882 / 0.712 | 0.159 / 0.145 | 0.0492 / 0.0131 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
@@ -53,13 +53,13 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.248 / 0.395 | 0.104 / 0.092 |
 | B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.380 / 0.586 | 0.152 / 0.140 |
 | CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.242 / 0.409 | 0.105 / 0.090 |
-| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.369 / 0.601 | 0.155 / 0.133 |
+| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.369 / 0.602 | 0.155 / 0.133 |
 | CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.243 / 0.383 | 0.103 / 0.095 |
-| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.371 / 0.569 | 0.151 / 0.145 |
+| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.371 / 0.570 | 0.151 / 0.145 |
 | A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.220 / 0.510 | 0.101 / 0.098 |
 | A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.336 / 0.765 | 0.146 / 0.145 |
 | A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.626 / 0.442 | 0.106 / 0.075 |
-| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.936 / 0.694 | 0.155 / 0.112 |
+| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.936 / 0.695 | 0.155 / 0.112 |
 | A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.627 / 0.418 | 0.103 / 0.081 |
 | A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.936 / 0.665 | 0.149 / 0.126 |
 | A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.257 / 0.382 | 0.107 / 0.076 |
@@ -67,14 +67,14 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.217 / 0.503 | 0.100 / 0.099 |
 | B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.334 / 0.749 | 0.145 / 0.146 |
 | B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.607 / 0.457 | 0.106 / 0.076 |
-| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.903 / 0.713 | 0.155 / 0.114 |
+| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.903 / 0.714 | 0.155 / 0.114 |
 | B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.592 / 0.417 | 0.104 / 0.080 |
 | B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.891 / 0.657 | 0.151 / 0.124 |
-| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.256 / 0.357 | 0.108 / 0.074 |
+| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.256 / 0.357 | 0.107 / 0.075 |
 | B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.408 / 0.523 | 0.159 / 0.112 |
 | CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.213 / 0.469 | 0.102 / 0.098 |
 | CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.326 / 0.701 | 0.149 / 0.145 |
-| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.591 / 0.459 | 0.103 / 0.076 |
+| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.591 / 0.459 | 0.103 / 0.077 |
 | CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.882 / 0.712 | 0.149 / 0.114 |
 | CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.582 / 0.434 | 0.104 / 0.075 |
 | CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.878 / 0.676 | 0.151 / 0.112 |

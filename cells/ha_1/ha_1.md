@@ -28,10 +28,10 @@ Leakage (average over input states): 0.0234 nW at tt_027C_1v80, 0.0767 nW at ss_
 | A->COUT | ss_125C_1v60 | 0.360 / 0.347 | 0.250 / 0.371 | -0.0106 / 0.0185 | - | - | - |
 | B->COUT | tt_027C_1v80 | 0.229 / 0.305 | 0.176 / 0.075 | -0.0113 / 0.0248 | - | - | - |
 | B->COUT | ss_125C_1v60 | 0.366 / 0.451 | 0.250 / 0.117 | -0.0082 / 0.0202 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.312 / 0.345 | 0.259 / 0.120 | 0.0586 / 0.0100 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.312 / 0.345 | 0.260 / 0.120 | 0.0586 / 0.0100 | - | - | - |
 | A->SUM | ss_125C_1v60 | 0.446 / 0.510 | 0.364 / 0.227 | 0.0471 / 0.0083 | - | - | - |
 | B->SUM | tt_027C_1v80 | 0.332 / 0.325 | 0.260 / 0.120 | 0.0611 / 0.0063 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.471 / 0.476 | 0.364 / 0.227 | 0.0489 / 0.0052 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.471 / 0.477 | 0.364 / 0.227 | 0.0489 / 0.0052 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -43,12 +43,12 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.360 / 0.347 | 0.250 / 0.371 |
 | B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.229 / 0.305 | 0.176 / 0.075 |
 | B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.366 / 0.451 | 0.250 / 0.117 |
-| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.312 / 0.345 | 0.259 / 0.116 |
+| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.312 / 0.345 | 0.260 / 0.116 |
 | A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.446 / 0.510 | 0.364 / 0.178 |
 | A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.308 / 0.140 | 0.238 / 0.120 |
-| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.438 / 0.234 | 0.333 / 0.227 |
+| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.438 / 0.234 | 0.334 / 0.227 |
 | B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.298 / 0.325 | 0.236 / 0.116 |
-| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.427 / 0.476 | 0.330 / 0.178 |
+| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.427 / 0.477 | 0.330 / 0.178 |
 | B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.332 / 0.141 | 0.260 / 0.120 |
 | B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.471 / 0.240 | 0.364 / 0.227 |
 

@@ -13,8 +13,8 @@
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A0 | input | 0.00666 | 0.00682 |
-| A1 | input | 0.00636 | 0.00652 |
+| A0 | input | 0.00667 | 0.00683 |
+| A1 | input | 0.00637 | 0.00653 |
 | S | input | 0.00494 | 0.00487 |
 | Y | output | - | - |
 
@@ -29,8 +29,8 @@ Kit: `sky130_fd_sc_hd__mux2i_1` (same function) from its Liberty at tt_025C_1v80
 | A0->Y | ss_125C_1v60 | 0.287 / 0.195 | 0.249 / 0.098 | 0.0227 / -0.0180 | 0.380 / 0.233 | 0.394 / 0.205 | 0.0178 / -0.0085 |
 | A1->Y | tt_027C_1v80 | 0.209 / 0.141 | 0.178 / 0.066 | 0.0248 / -0.0193 | 0.256 / 0.129 | 0.251 / 0.102 | 0.0220 / -0.0099 |
 | A1->Y | ss_125C_1v60 | 0.281 / 0.201 | 0.249 / 0.098 | 0.0200 / -0.0153 | 0.409 / 0.242 | 0.420 / 0.214 | 0.0177 / -0.0074 |
-| S->Y | tt_027C_1v80 | 0.291 / 0.183 | 0.178 / 0.063 | 0.0377 / -0.0074 | 0.263 / 0.127 | 0.242 / 0.100 | 0.0247 / -0.0102 |
-| S->Y | ss_125C_1v60 | 0.400 / 0.251 | 0.249 / 0.097 | 0.0302 / -0.0056 | 0.410 / 0.247 | 0.394 / 0.213 | 0.0199 / -0.0075 |
+| S->Y | tt_027C_1v80 | 0.291 / 0.183 | 0.178 / 0.063 | 0.0377 / -0.0073 | 0.263 / 0.127 | 0.242 / 0.100 | 0.0247 / -0.0102 |
+| S->Y | ss_125C_1v60 | 0.400 / 0.251 | 0.249 / 0.098 | 0.0302 / -0.0056 | 0.410 / 0.247 | 0.394 / 0.213 | 0.0199 / -0.0075 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -47,8 +47,8 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | A1->Y | `A0&S` | negative_unate | tt_027C_1v80 | 0.209 / 0.141 | 0.178 / 0.066 |
 | A1->Y | `A0&S` | negative_unate | ss_125C_1v60 | 0.281 / 0.201 | 0.249 / 0.098 |
 | S->Y | `!A0&A1` | negative_unate | tt_027C_1v80 | 0.291 / 0.169 | 0.178 / 0.063 |
-| S->Y | `!A0&A1` | negative_unate | ss_125C_1v60 | 0.400 / 0.248 | 0.249 / 0.097 |
+| S->Y | `!A0&A1` | negative_unate | ss_125C_1v60 | 0.400 / 0.248 | 0.249 / 0.098 |
 | S->Y | `A0&!A1` | positive_unate | tt_027C_1v80 | 0.205 / 0.183 | 0.178 / 0.061 |
-| S->Y | `A0&!A1` | positive_unate | ss_125C_1v60 | 0.290 / 0.251 | 0.248 / 0.095 |
+| S->Y | `A0&!A1` | positive_unate | ss_125C_1v60 | 0.290 / 0.251 | 0.249 / 0.095 |
 
 **S->Y is non_unate** in this cell. Simulation of each side state gives negative_unate when `!A0&A1`, positive_unate when `A0&!A1`: by the function `Y = (!A0&!S)|(!A1&S)`, with `!A0&A1` a rising S takes Y from 1 to 0, and with `A0&!A1` a rising S takes Y from 0 to 1. Which way Y moves on an edge of S depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__mux2i_1` (a different circuit) lists S->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.

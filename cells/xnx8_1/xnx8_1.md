@@ -14,8 +14,8 @@ XOR-XNOR module, X = A xor B, XN = !(A xor B).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00871 | 0.00864 |
-| B | input | 0.00864 | 0.00864 |
+| A | input | 0.00871 | 0.00865 |
+| B | input | 0.00864 | 0.00865 |
 | X | output | - | - |
 | XN | output | - | - |
 
@@ -25,13 +25,13 @@ Leakage (average over input states): 0.0177 nW at tt_027C_1v80, 0.0571 nW at ss_
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
 | A->X | tt_027C_1v80 | 0.332 / 0.258 | 0.275 / 0.099 | 0.0486 / 0.0039 | - | - | - |
-| A->X | ss_125C_1v60 | 0.491 / 0.369 | 0.399 / 0.183 | 0.0390 / 0.0033 | - | - | - |
+| A->X | ss_125C_1v60 | 0.491 / 0.370 | 0.399 / 0.183 | 0.0390 / 0.0033 | - | - | - |
 | B->X | tt_027C_1v80 | 0.343 / 0.242 | 0.275 / 0.097 | 0.0524 / 0.0023 | - | - | - |
 | B->X | ss_125C_1v60 | 0.502 / 0.343 | 0.399 / 0.183 | 0.0423 / 0.0021 | - | - | - |
 | A->XN | tt_027C_1v80 | 0.349 / 0.129 | 0.313 / 0.114 | 0.0332 / 0.0142 | - | - | - |
-| A->XN | ss_125C_1v60 | 0.476 / 0.185 | 0.461 / 0.189 | 0.0264 / 0.0131 | - | - | - |
+| A->XN | ss_125C_1v60 | 0.476 / 0.185 | 0.462 / 0.189 | 0.0264 / 0.0131 | - | - | - |
 | B->XN | tt_027C_1v80 | 0.333 / 0.128 | 0.313 / 0.113 | 0.0316 / 0.0184 | - | - | - |
-| B->XN | ss_125C_1v60 | 0.449 / 0.178 | 0.461 / 0.189 | 0.0252 / 0.0165 | - | - | - |
+| B->XN | ss_125C_1v60 | 0.450 / 0.178 | 0.462 / 0.189 | 0.0252 / 0.0165 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -40,7 +40,7 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
 | A->X | `!B` | positive_unate | tt_027C_1v80 | 0.332 / 0.258 | 0.275 / 0.079 |
-| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.491 / 0.369 | 0.399 / 0.120 |
+| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.491 / 0.370 | 0.399 / 0.120 |
 | A->X | `B` | negative_unate | tt_027C_1v80 | 0.321 / 0.120 | 0.261 / 0.099 |
 | A->X | `B` | negative_unate | ss_125C_1v60 | 0.467 / 0.199 | 0.379 / 0.183 |
 | B->X | `!A` | positive_unate | tt_027C_1v80 | 0.313 / 0.242 | 0.261 / 0.078 |
@@ -48,13 +48,13 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 | B->X | `A` | negative_unate | tt_027C_1v80 | 0.343 / 0.119 | 0.275 / 0.097 |
 | B->X | `A` | negative_unate | ss_125C_1v60 | 0.502 / 0.203 | 0.399 / 0.183 |
 | A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.349 / 0.129 | 0.313 / 0.114 |
-| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.476 / 0.185 | 0.461 / 0.189 |
+| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.476 / 0.185 | 0.462 / 0.189 |
 | A->XN | `B` | positive_unate | tt_027C_1v80 | 0.120 / 0.127 | 0.303 / 0.108 |
 | A->XN | `B` | positive_unate | ss_125C_1v60 | 0.198 / 0.174 | 0.426 / 0.179 |
 | B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.333 / 0.123 | 0.313 / 0.110 |
-| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.449 / 0.174 | 0.461 / 0.179 |
+| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.450 / 0.174 | 0.462 / 0.179 |
 | B->XN | `A` | positive_unate | tt_027C_1v80 | 0.119 / 0.128 | 0.302 / 0.113 |
-| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.199 / 0.178 | 0.428 / 0.189 |
+| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.200 / 0.178 | 0.428 / 0.189 |
 
 **A->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `X = (!A&B)|(A&!B)`, with `!B` a rising A takes X from 0 to 1, and with `B` a rising A takes X from 1 to 0. Which way X moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 
