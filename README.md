@@ -39,7 +39,7 @@ model (`docs/m2_chains.md`; per-block numbers in `blocks/chains/<block>/report.t
 of our cells is one line, e.g. `fa16_1 4 8` (`buffer=sky130_fd_sc_hd__buf_1/2` adds a kit buffer on
 the carry every 2 bits, for a carry that does not restore the level).
 
-`make test` runs the 4-bit chains (kit fa_1 and our fa28_1) and two damaged copies that must be
+`make test` runs the 4-bit chains (kit fa_1, our fa28_1 and fa16_1) and two damaged copies that must be
 rejected: the 4-bit kit chain routed with two sum outputs swapped (caught by the simulation) and the
 4-bit fa28_1 chain with its SUM LEF pin moved (caught by LVS). The 8-bit chains are in `make chains`
 only. Measured pinned to two cores (`taskset -c 0,1`) on the shared machine at load 13-18 (of 8
@@ -47,7 +47,12 @@ cores): the 4-bit stage 433 s (ripple4_fa_1 211 s, ripple4_fa28_1 221 s), the da
 (231 s + 83 s); fa28_1 added 304 s of it to `make test` (at load ~20: 501 s + 115 s). The 4-bit
 kit chain and its damaged copy took 147 s and 139 s on a quiet machine. The 8-bit blocks, on two
 cores at load ~20: ripple8_fa_1 674 s (308 s quiet), ripple8_fa28_1 774 s; they stay in
-`make chains`. fa16_1 joins with one line, `fa16_1 4 8` (`docs/m2_chains.md`).
+`make chains`. fa16_1 (TG carry, not restored) is listed as `fa16_1 4` and
+`fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4`: ripple4_fa16_1 passes unbuffered (in `make test`, about
+4 more minutes), but unbuffered at 8 bits the carry did not settle within three OpenSTA worst delays
+(COUT `x` on the carry-propagate vector at tt and ss), because OpenSTA sums per-stage arcs while
+eight transmission gates in series form one RC line: STA was 63 % under the simulated CIN->COUT
+rise already at 4 bits (`docs/m2_chains.md`). One kit buffer after bit 3 restores the carry.
 
 ## For course staff: the M1 labs
 

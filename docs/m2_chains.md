@@ -60,6 +60,10 @@ Area is the cells' area (n x the adder, plus buffers if any), not the die. Writt
 | sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
 | fa28_1 | tt | 85.1 / 170.2 | 1479 | 2984 | 376 | 166 / 373 | 1407 / 2824 |
 | fa28_1 | ss | 85.1 / 170.2 | 2273 | 4602 | 582 | 133 / 299 | 2184 / 4395 |
+| fa16_1 | tt | 80.1 / n/a | 1194 | n/a | n/a | 93 / n/a | 436 / n/a |
+| fa16_1 | ss | 80.1 / n/a | 1997 | n/a | n/a | 75 / n/a | 771 / n/a |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2919 | n/a | n/a / 224 | n/a / 1056 |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4928 | n/a | n/a / 182 | n/a / 2016 |
 <!-- chain table: end -->
 
 fa28_1 (28-transistor mirror adder) is 17 sites against fa_1's 16, so its chains are 6 % larger.
@@ -68,17 +72,16 @@ fa_1's 449 (-16 %) and 582 against 739 ps at ss (-21 %); 8 bits 2984 against 355
 per addition is about the same: 5 % lower at 4 bits, 5-6 % higher at 8 bits (random vectors).
 Both chains are correct on every vector at both corners.
 
-fa16_1 is not in the list: it was withdrawn to `wip/` until it switches at ss -40 C (another branch
-is reviving it). It joins with one line in `blocks/chains/chains.txt`, `fa16_1 4 8`, and then
-`make chains` fills its rows here and in docs/m2.md; nothing else changes. What the line needs is what
-every cell of ours has: `cells/<cell>/<cell>.cdl` and `.v`, the built
-`build/cells/<cell>/<cell>.{lef,gds}` (`make cells`), and the cell in
-`cells/<cell>/<cell>__tt_027C_1v80.lib` and `<cell>__ss_125C_1v60.lib` (`make temps`; the flow reads them merged, `make libs`), with the pins
-A B CIN SUM COUT (the flow refuses any other set, naming the file). If a chain of fa16_1's TG carry
-fails the simulation for want of drive, `fa16_1 4 8 buffer=sky130_fd_sc_hd__buf_1/<k>` puts a kit
-buffer on the carry after every k bits (block `ripple8_fa16_1_buf<k>`; the buffers count in its
-area); the smallest k that passes is the fewest buffers. Put its line after fa28_1's to keep the
-moved-LEF-pin damage on fa28_1 (the first of our cells), or the damage moves to fa16_1.
+fa16_1 (18 devices, 16 sites, TG carry that is never restored) is listed as `fa16_1 4` and
+`fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4`. Its rows above were added from `table.py`'s output after
+those two blocks were run in this session (the fa_1 and fa28_1 rows are from their earlier runs;
+a full `make chains` rewrites all of them). ripple4_fa16_1 passes unbuffered: its carry is faster
+than fa_1's (1194 against 1756 ps at tt, the slower edge) at about half the energy per addition
+(93 against 175 fJ). Unbuffered at 8 bits it FAILED: COUT was `x` on the carry-propagate vector at
+tt and ss, because the simulation window is three OpenSTA worst delays and OpenSTA is far too
+optimistic on this carry (next section). One kit `buf_1` after bit 3 restores the carry
+(ripple8_fa16_1_buf4: every check passes, 0 outputs wrong at both corners), the fewest buffers
+that can work since the unbuffered 8-bit chain fails.
 
 ## Times
 
@@ -126,7 +129,24 @@ Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COU
 | ripple8_fa28_1 | tt | fall | 2984 | 2812 | 2824 | -5.4 % |
 | ripple8_fa28_1 | ss | rise | 3953 | 3464 | 3216 | -18.6 % |
 | ripple8_fa28_1 | ss | fall | 4602 | 4423 | 4395 | -4.5 % |
+| ripple4_fa16_1 | tt | rise | 1194 | 824 | 436 | -63.5 % |
+| ripple4_fa16_1 | tt | fall | 572 | 410 | 375 | -34.3 % |
+| ripple4_fa16_1 | ss | rise | 1997 | 1427 | 771 | -61.4 % |
+| ripple4_fa16_1 | ss | fall | 988 | 732 | 623 | -37.0 % |
+| ripple8_fa16_1_buf4 | tt | rise | 2919 | 2194 | 1056 | -63.8 % |
+| ripple8_fa16_1_buf4 | tt | fall | 1473 | 1094 | 897 | -39.1 % |
+| ripple8_fa16_1_buf4 | ss | rise | 4928 | 3718 | 2016 | -59.1 % |
+| ripple8_fa16_1_buf4 | ss | fall | 2593 | 1952 | 1546 | -40.4 % |
 <!-- sta table: end -->
+
+**fa16_1 (our Liberty): OpenSTA is 59-64 % under the simulated rising carry, 34-40 % under the
+falling one, at 4 and 8 bits.** Each fa16_1 passes CIN to COUT through a transmission gate, so the
+carry of n bits is one RC line of n gates in series, whose delay grows with the square of its
+length, driven from the CIN source. The Liberty arc CIN->COUT is measured on one cell driven by an
+ideal ramp into a capacitor; OpenSTA adds such arcs stage by stage and cannot see the series
+resistance of the gates before it (OpenSTA is already 46-52 % under the C-only simulation
+on the rise). Timing a chain of fa16_1 with OpenSTA is therefore unsafe without a buffer every few
+bits; the datasheet and lab sheet should say so (not done this session).
 
 **fa28_1 (our Liberty).** The falling carry agrees within 3.9-5.4 %. The rising carry is 18-22 %
 slower in the RC simulation than OpenSTA says, and the cause is measured: against the C-only
