@@ -3,8 +3,8 @@
 * XOR-XNOR module: HN = 0 when A != B (pass nfets), HN = 1 when A = B = 0 (stack)
 XMNA HN A B VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMNB HN B A VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
-XMPB HN B M VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMPA M A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMPB HN B M VPB sky130_fd_pr__pfet_01v8_hvt w=0.68 l=0.15
+XMPA M A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.68 l=0.15
 * feedback pfet restores HN = 1 when A = B = 1; inverter H = !HN, its pfet in two fingers:
 * with A = B = CIN = 0, SUM rises through it and the SUM inverter's pfet in series
 XMPF HN H VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -10,6 +10,9 @@
 #   A = B = CIN = 0, A rising, SUM rises through the H inverter's pfet and the SUM
 #   inverter's pfet in series: with one finger each it reached 80 % too late at ss -40 C
 #   with 181 fF, so the H inverter's pfet has a second finger.
+# The pfet stack is 0.68 um: at A = B = 0 HN rises through it, the adder bench's worst arc
+#   (A->SUM 101->001). From 0.70 um the gate-contact row moves down from 1.36 um, and
+#   0.72-0.80 um stacks did not route in 770 order/cost trials (docs/m2_cells.md).
 # SUM = H xor CIN: a transmission gate (n HN, p H) passes CIN while H = 0; while H = 1
 #   an inverter on CIN powered from H and HN drives !CIN (pfet from H, nfet from HN).
 # COUT = A.HN + CIN.H: transmission gates pass CIN while H = 1 and A while H = 0.
@@ -25,4 +28,4 @@ cell gatelabs__fa16_1
 template unithd
 pins A:in B:in CIN:in SUM:out COUT:out
 strip n w=0.52 : VGND HN H A ~N B VGND . . . B A HN B A HN COUT H CIN HN SUM CIN HN
-strip p w=0.64 : H HN VPWR A ~M B HN H@0.42 VPWR HN H . . . . . A H COUT HN CIN . . . CIN H SUM CIN H
+strip p w=0.64 : H HN VPWR A@0.68 ~M B@0.68 HN H@0.42 VPWR HN H . . . . . A H COUT HN CIN . . . CIN H SUM CIN H

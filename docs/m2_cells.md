@@ -17,7 +17,7 @@ checked at ss -40 C.
 | xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.35 / 0.50 (A->XN rise / B->X rise; 0.36 / 0.51 with the maze routing, 0.35 / 0.92 before the ss -40 C fix) | full at both corners |
 | ha_1 | 12 | 11 | <= 10 (missed: the 10-site redraw below was not taken) | 0.35 / 0.51 | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
-| fa16_1 | 18 (15 + the A.B stack on H + a second finger of the H inverter's pfet) | 16 | <= 16 | 0.70 / 1.03 (A->SUM rise); characterizes at all nine corners (see "fa16_1 at ss -40 C" below) | full at tt 27 C and ss 125 C (grader sim) |
+| fa16_1 | 18 (15 + the A.B stack on H + a second finger of the H inverter's pfet) | 16 | <= 16 | 0.67 / 0.97 (A->SUM rise; 0.70 / 1.03 before the 0.68 um pfet stack); characterizes at all nine corners (see "fa16_1 at ss -40 C" below) | full at tt 27 C and ss 125 C (grader sim) |
 | fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 | not characterized yet | full at both corners (grader sim) |
 | fa28_2 | 28 (both inverters in two fingers) | 18 | <= 18 | not characterized yet | full at both corners (grader sim) |
 
@@ -213,6 +213,78 @@ A router gap seen on the way: order `B H A CIN COUT HN SUM` at `met1=10 bend=30`
 without a router error, yet the layout has li.3 (li1 spacing) x4 in Magic and x2 in the
 kit deck near (3.15-3.30, 1.45-1.53) um, by the gate contacts of column 13: the router's
 own checker passed a wire that the decks reject.
+
+
+## fa16_1 PDP: where the energy and the delay go (issue 13)
+
+Goal: PDP <= 0.6 x kit fa_1 on the M2 adder bench (tt 1.8 V 27 C) and correct at every
+sweep point. Before: 508.3 ps x 2.033 uW = 1.033 fJ, 0.88 x fa_1's 1.178 fJ. **After: the
+pfet stack widened from 0.64 to 0.68 um, 486.7 ps x 2.036 uW = 0.991 fJ, 0.84 x** (`gatelabs
+adders`, extracted layout). 0.6 x was not reached; below is why.
+
+Method. A script (not committed) wrote the bench's deck (two kit inv_1 per input and as
+the load, 56 transitions, 10 ns slots, the cell on its own supply) around any subckt and
+measured it as `src/adderbench/measure.rs` does; on the extracted R+C netlist it gave
+508.4 ps / 2.034 uW like `gatelabs adders`. Candidates were ranked by editing devices in
+the extracted netlist (widths with ad/as/pd/ps scaled; devices removed or added). The
+schematic (`.cdl`, no parasitics, no diffusion areas) is no use for this: it gives 298 ps
+and 1.16 uW, about half of both.
+
+Where the supply energy goes (1139 fJ over the 56 transitions; each VPWR-side device's
+source through its own 0 V source): the H inverter's two pfets 623 fJ (charging H, and
+SUM through the SUM inverter's pfet when CIN = 0), the feedback pfet 296 fJ, the pfet stack
+219 fJ. The feedback pfet's share is contention: on every transition that leaves A = B
+(24 of 56) a pass nfet pulls HN low while the feedback pfet, gated by H = 0, holds it up
+until H rises, about 10 fJ each. The SUM and COUT edges that come through transmission
+gates are paid by the input drivers, which the bench does not count.
+
+Where the delay goes: the worst arc is A->SUM 101->001 (and B->SUM 011->001). A falls at
+69 ps (50 %), HN reaches 50 % at 432 ps, H at 545 ps, SUM at 577 ps: 363 of the 508 ps
+are HN rising through the two series hvt pfets of the stack, which also charge SUM through
+the SUM inverter's nfet (CIN = 1, source HN). The next arc, A->SUM 000->100 (about 420 ps),
+is HN falling against the feedback pfet, then SUM rising through the H inverter's pfet and
+the SUM inverter's pfet in series.
+
+Candidates (extracted netlist, devices edited; tt 1.8 V 27 C; PDP / kit fa_1's 1.178 fJ):
+
+| change | delay (ps) | power (uW) | PDP | what it breaks |
+|---|---|---|---|---|
+| none | 508.4 | 2.034 | 0.88 x | - |
+| no feedback pfet | 497.8 | 1.625 | 0.69 x | FAIL at tt 27 C 1.0 / 1.2 V, 125 C 1.0 V, -40 C 1.2 / 1.4 V: at A = B = 1 HN stays at VDD - Vtn, the SUM TG nfet barely opens and SUM does not fall (100->110) |
+| no feedback pfet, no second H pfet finger | 468.8 | 1.458 | 0.58 x | the same, and SUM 000->100 at ss -40 C 1.6 V, 181 fF, 20 ps edge: 18.5 ns to 80 % against 13.4 ns |
+| feedback pfet as two 0.42 um pfets in series | 510.7 | 1.905 | 0.83 x | passes the low-VDD points; needs two more p columns, which the placement does not have |
+| feedback pfet L = 0.5 / 1.0 um | 511.9 / 516.9 | 1.896 / 1.959 | 0.82 / 0.86 x | L = 0.5: FAIL at tt 27 C 1.0 V; the generator draws L = 0.15 only |
+| pfet stack 0.68 / 0.72 / 0.80 um | 486.9 / 467.6 / 434.5 | 2.037 / 2.040 / 2.047 | 0.84 / 0.81 / 0.75 x | 0.68 is the widest that routes (below) |
+| stack 0.80 + feedback pfet in series | 437.3 | 1.917 | 0.71 x | layout: neither fits |
+| pass nfets 0.42 / 0.64, H inverter nfet 0.64 / 0.74, SUM inverter nfet 0.42, H pfet finger 0.42 | 493-515 | 2.00-2.09 | 0.85-0.88 x | the finger at 0.42: SUM 000->100 at ss -40 C, 181 fF, 14.2 ns against 13.4 ns |
+| carry TG pfets 0.42 (with stack 0.80) | 428.0 | 2.011 | 0.73 x | COUT 010->110 at ss -40 C, 181 fF: 8.5 ns against 6.6 ns |
+
+Why 0.6 x is out of reach in 16 sites with this topology: it needs both the faster HN rise
+(a much wider stack, 0.75 x alone) and no feedback contention (0.69 x alone), and the
+feedback pfet is what keeps HN at VDD when A = B = 1, without which the cell fails at
+1.0-1.4 V. A weaker restorer (two in series) lowers the supply energy by 72 fJ, a quarter of the
+feedback pfet's 296 fJ. Widening the
+stack beyond 0.68 um moves the gate-contact row down from 1.36 um (0.70 um already does),
+and then the cell did not route: 0 of 830 order/cost trials, random net orders with the
+negotiated router (the cost lines of the earlier searches, or random met1/bend/share/growth)
+or the maze router (0.80 um stack: 540; 0.76 um: 80; 0.72 um: 150; A alone at 0.80 um: 60). A second stack finger
+would need p gates A and B over the n strip's A (x 2.92) and B (x 3.40) columns with VPWR
+at x 2.68, where the H inverter's second finger has its H drain; no reordering of the p
+strip alone frees it, so that needs a new placement of both strips.
+
+tt -40 C 1.0 V still fails, as kit fa_1 does: the kit inv_1 drivers take more than 2 ns to
+swing the inputs, and SUM (000->001, through the TG from CIN) ends the slot at 0.64 V.
+Widening the SUM TG pfet to 1.28 um, or every pfet on SUM and COUT, did not help (68
+failing checks became 75 and 83).
+
+The 0.68 um stack changes the diffusion only (the route, every contact and wire are the
+same as before; XOR with the previous GDS: diff only). It signs off (Magic `drc(full)` 0
+and kit deck 0 between taps and in the array, abutment screen 0 of 1772, pair layouts
+0 / 0, LVS unique, XOR unique), characterizes at all nine corners (9 of 9 jobs ok; A->SUM
+rise 0.700 -> 0.667 ns at tt and 1.028 -> 0.974 ns at ss 125 C), grades its lab cases as
+the manifest says, and `blocks/chains/run.sh test --cell fa16_1` and the 8-bit buffered
+chain pass (CIN->COUT unchanged: 1194.5 / 571.6 ps at tt). On the bench the PDP of every passing sweep
+point falls by 2.7-4.9 % (the same one point, tt -40 C 1.0 V, fails); ss 27 C 1.8 V: 635.4 ps, 1.279 fJ.
 
 ## Generator capabilities added for M2
 

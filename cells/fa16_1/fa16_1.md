@@ -14,27 +14,27 @@ Hybrid full adder, SUM = A xor B xor CIN, COUT = majority(A, B, CIN). 18 devices
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01712 | 0.01684 |
-| B | input | 0.01527 | 0.01476 |
+| A | input | 0.01718 | 0.01690 |
+| B | input | 0.01530 | 0.01478 |
 | CIN | input | 0.00754 | 0.00772 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
-Leakage (average over input states): 0.0423 nW at tt_027C_1v80, 0.1349 nW at ss_125C_1v60.
+Leakage (average over input states): 0.0423 nW at tt_027C_1v80, 0.1352 nW at ss_125C_1v60.
 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.281 / 0.498 | 0.228 / 0.244 | 0.0168 / 0.0317 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.464 / 0.736 | 0.278 / 0.350 | 0.0130 / 0.0251 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.293 / 0.475 | 0.187 / 0.126 | 0.0148 / 0.0336 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.469 / 0.698 | 0.272 / 0.190 | 0.0112 / 0.0266 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.281 / 0.477 | 0.228 / 0.244 | 0.0169 / 0.0318 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.464 / 0.700 | 0.278 / 0.350 | 0.0131 / 0.0252 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.293 / 0.455 | 0.187 / 0.122 | 0.0148 / 0.0338 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.470 / 0.663 | 0.272 / 0.185 | 0.0112 / 0.0267 | - | - | - |
 | CIN->COUT | tt_027C_1v80 | 0.094 / 0.089 | 0.239 / 0.111 | -0.0243 / 0.0016 | - | - | - |
 | CIN->COUT | ss_125C_1v60 | 0.137 / 0.119 | 0.310 / 0.146 | -0.0193 / 0.0018 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.700 / 0.420 | 0.533 / 0.169 | 0.0605 / 0.0253 | - | - | - |
-| A->SUM | ss_125C_1v60 | 1.028 / 0.625 | 0.785 / 0.325 | 0.0479 / 0.0197 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.676 / 0.397 | 0.533 / 0.168 | 0.0631 / 0.0284 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.989 / 0.587 | 0.785 / 0.324 | 0.0499 / 0.0219 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.667 / 0.403 | 0.512 / 0.169 | 0.0607 / 0.0255 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.974 / 0.598 | 0.751 / 0.325 | 0.0480 / 0.0198 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.644 / 0.381 | 0.512 / 0.168 | 0.0632 / 0.0285 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.937 / 0.561 | 0.751 / 0.325 | 0.0500 / 0.0220 | - | - | - |
 | CIN->SUM | tt_027C_1v80 | 0.278 / 0.134 | 0.288 / 0.116 | 0.0316 / -0.0073 | - | - | - |
 | CIN->SUM | ss_125C_1v60 | 0.378 / 0.205 | 0.408 / 0.199 | 0.0255 / -0.0055 | - | - | - |
 
@@ -44,36 +44,36 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.107 / 0.498 | 0.228 / 0.126 |
-| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.143 / 0.736 | 0.278 / 0.191 |
+| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.107 / 0.477 | 0.228 / 0.122 |
+| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.142 / 0.700 | 0.278 / 0.185 |
 | A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.281 / 0.218 | 0.186 / 0.244 |
-| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.464 / 0.317 | 0.264 / 0.350 |
-| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.293 / 0.475 | 0.187 / 0.126 |
-| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.429 / 0.698 | 0.272 / 0.190 |
+| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.464 / 0.318 | 0.264 / 0.350 |
+| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.293 / 0.455 | 0.187 / 0.122 |
+| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.429 / 0.663 | 0.272 / 0.185 |
 | B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.282 / 0.262 | 0.186 / 0.093 |
-| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.469 / 0.384 | 0.264 / 0.149 |
+| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.470 / 0.385 | 0.264 / 0.149 |
 | CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.094 / 0.089 | 0.239 / 0.111 |
 | CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.137 / 0.119 | 0.310 / 0.146 |
 | CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.094 / 0.089 | 0.239 / 0.111 |
 | CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.137 / 0.119 | 0.310 / 0.146 |
-| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.443 / 0.420 | 0.289 / 0.125 |
-| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.640 / 0.625 | 0.410 / 0.191 |
-| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.700 / 0.239 | 0.533 / 0.133 |
-| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 1.028 / 0.373 | 0.785 / 0.224 |
+| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.444 / 0.403 | 0.289 / 0.121 |
+| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.641 / 0.598 | 0.410 / 0.185 |
+| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.667 / 0.239 | 0.512 / 0.133 |
+| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.974 / 0.374 | 0.751 / 0.224 |
 | A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.427 / 0.251 | 0.288 / 0.169 |
-| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.608 / 0.468 | 0.409 / 0.325 |
+| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.608 / 0.469 | 0.409 / 0.325 |
 | A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.194 / 0.235 | 0.297 / 0.132 |
 | A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.332 / 0.360 | 0.430 / 0.221 |
-| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.423 / 0.397 | 0.288 / 0.125 |
-| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.609 / 0.587 | 0.409 / 0.191 |
-| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.676 / 0.232 | 0.533 / 0.131 |
-| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.989 / 0.362 | 0.785 / 0.220 |
-| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.447 / 0.253 | 0.289 / 0.168 |
-| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.638 / 0.474 | 0.410 / 0.324 |
-| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.193 / 0.244 | 0.295 / 0.137 |
+| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.423 / 0.381 | 0.288 / 0.121 |
+| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.609 / 0.561 | 0.409 / 0.185 |
+| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.644 / 0.232 | 0.512 / 0.131 |
+| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.937 / 0.362 | 0.751 / 0.221 |
+| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.448 / 0.253 | 0.289 / 0.168 |
+| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.638 / 0.474 | 0.410 / 0.325 |
+| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.193 / 0.244 | 0.296 / 0.137 |
 | B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.335 / 0.374 | 0.432 / 0.227 |
 | CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.084 / 0.085 | 0.229 / 0.105 |
-| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.118 / 0.112 | 0.286 / 0.134 |
+| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.118 / 0.112 | 0.286 / 0.133 |
 | CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.278 / 0.134 | 0.288 / 0.116 |
 | CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.378 / 0.205 | 0.408 / 0.199 |
 | CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.278 / 0.134 | 0.288 / 0.116 |

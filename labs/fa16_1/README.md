@@ -24,8 +24,8 @@ is passed through a full transmission gate or driven from H and HN, which are fu
 Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
 examples: [docs/format.md](../../docs/format.md)):
 
-- `skeleton.sym`: the reference's 18 devices placed (n w=0.52, p w=0.64, the feedback
-  pfet 0.42, L=0.15; the H inverter's pfet in two fingers). n: the H inverter and the stack VGND-HN-H-A-B-VGND (sharing H),
+- `skeleton.sym`: the reference's 18 devices placed (n w=0.52, p w=0.64, the pfet
+  stack 0.68, the feedback pfet 0.42, L=0.15; the H inverter's pfet in two fingers). n: the H inverter and the stack VGND-HN-H-A-B-VGND (sharing H),
   then the pass pair B-A-HN-B-A, which shares A
   with the carry TG nfet A-HN-COUT, the carry TG nfet COUT-H-CIN, the SUM TG nfet
   CIN-HN-SUM and the CIN inverter's nfet SUM-CIN-HN; p: the H inverter, the stack
