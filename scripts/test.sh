@@ -13,7 +13,7 @@ stage() {
 }
 stage "build" cargo build --release --all-targets --quiet
 stage "unit and property tests" cargo test --release --lib
-stage "integration tests (tools)" cargo test --release --test '*'
+stage "integration tests (tools)" cargo test --release --test integration
 stage "build every cell, merge the Liberty files" make --no-print-directory cells libs
 stage "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real
 stage "allcells block with a damaged LEF (must be rejected)" bash blocks/allcells/run.sh damaged

@@ -8,7 +8,7 @@
 //!
 //! Only the files our devices (`nfet_01v8`, `pfet_01v8_hvt`) need are included, not the
 //! kit's `.lib` corner wrapper: it loads in about 0.3 s instead of 4 s (combined) or 15 s
-//! (ngspice), with identical results (tests/models.rs shows both).
+//! (ngspice), with identical results (tests/integration/models.rs shows both).
 use crate::charz::corner::{Corner, Process};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -46,7 +46,7 @@ pub fn write_spiceinit(dir: &Path) -> std::io::Result<()> {
 }
 
 /// The deck lines loading `set` at `corner`'s process: parameters plus our two devices.
-/// Any set other than [`CHOSEN`] is for comparisons only (tests/models.rs, docs/models.md).
+/// Any set other than [`CHOSEN`] is for comparisons only (tests/integration/models.rs, docs/models.md).
 pub fn model_lines(set: ModelSet, corner: &Corner) -> String {
     let include = |text: &mut String, file: PathBuf| {
         writeln!(text, ".include \"{}\"", file.display()).expect("writing to a String")

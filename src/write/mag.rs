@@ -3,7 +3,7 @@
 //! hints keep our full-width implant bands, which Magic would otherwise redraw tight
 //! around each diffusion (and then fail the kit deck beside kit cells). Magic 8.3.629
 //! prints a spurious "Mask-hint ... not divisible by four" once per hint rectangle when it
-//! loads them; no form of the hints avoids it (tests/views_mag.rs says why and shows the
+//! loads them; no form of the hints avoids it (tests/integration/views_mag.rs says why and shows the
 //! hints are read in full).
 use crate::tool;
 use std::path::Path;

@@ -1,4 +1,4 @@
-# Grader cases of lab cplsum_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+# Grader cases of lab cplsum_1, run by tests/integration/grade_cases.rs (format: see tests/cases/tg_1).
 #
 # Reference geometry (built from cells/cplsum_1): diffusion contact column k at
 # x = 0.28 + 0.24 k, n contacts (all lvt, raised) at y = 0.495, p contacts at y = 2.30,

@@ -1,4 +1,4 @@
-# Grader cases of lab fa16_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+# Grader cases of lab fa16_1, run by tests/integration/grade_cases.rs (format: see tests/cases/tg_1).
 #
 # Reference geometry (built from cells/fa16_1): strip token i at x = 0.28 + 0.24 i, n
 # contacts at y = 0.42, p contacts at y = 2.30, gate contacts at y = 1.36. n tokens: VGND (0)

@@ -1,4 +1,4 @@
-# Grader cases of lab lsiso_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+# Grader cases of lab lsiso_1, run by tests/integration/grade_cases.rs (format: see tests/cases/tg_1).
 
 [[case]]
 name = "reference"

@@ -1,4 +1,4 @@
-# Grader cases of lab lsup_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+# Grader cases of lab lsup_1, run by tests/integration/grade_cases.rs (format: see tests/cases/tg_1).
 #
 # Reference geometry (built from cells/lsup_1, double height 5.44 um): the VDDL inverter
 # pfet's source contact is at x 3.16 in row 0's p zone, where its via drop from the met2

@@ -1,4 +1,4 @@
-# Grader cases of lab mux2i_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+# Grader cases of lab mux2i_1, run by tests/integration/grade_cases.rs (format: see tests/cases/tg_1).
 #
 # Reference geometry (built from cells/mux2i_1): diffusion contacts on x = 0.28, 0.76,
 # 1.24 (inverters) and 2.20, 2.68, 3.16 (the two TGs), n contacts at y = 0.42, p contacts

@@ -1,4 +1,4 @@
-# Grader cases of lab tg_1, run by tests/grade_cases.rs.
+# Grader cases of lab tg_1, run by tests/integration/grade_cases.rs.
 #
 # A case is either a committed submission (`submission`, relative to this folder) or
 # made at test time from the built reference cells/tg_1 (`made`):

@@ -1,4 +1,4 @@
-# Grader cases of lab tgmaj_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+# Grader cases of lab tgmaj_1, run by tests/integration/grade_cases.rs (format: see tests/cases/tg_1).
 #
 # Reference geometry (built from cells/tgmaj_1): columns 0-1 free, then n: A (x 0.76)
 # HN COUT (1.24) H CIN (1.72); p: CIN (0.76) HN COUT H A (1.72). n contacts at y = 0.42,

@@ -1,4 +1,4 @@
-# Grader cases of lab xnx2_1, run by tests/grade_cases.rs (format: see tests/cases/tg_1).
+# Grader cases of lab xnx2_1, run by tests/integration/grade_cases.rs (format: see tests/cases/tg_1).
 #
 # Reference geometry (built from cells/xnx2_1): diffusion contact column k at
 # x = 0.28 + 0.24 k, n contacts at y = 0.42, p contacts at y = 2.30, gate contacts at

@@ -1,5 +1,5 @@
 //! Characterization benchmark (ignored by default; run with
-//! `cargo test --release --test views_bench -- --ignored --nocapture`): every cell in cells/
+//! `cargo test --release --test integration views_bench:: -- --ignored --nocapture`): every cell in cells/
 //! at the CI corners (tt_027C_1v80, ss_125C_1v60) with 7x7 tables, once on one thread and once
 //! on all cores, printing per-job times, ngspice's own simulation share and the speed-up.
 //! Cells that build use their extracted (pex) netlist; cells that do not build yet use their

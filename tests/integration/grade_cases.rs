@@ -1,9 +1,8 @@
 //! The grader on every case of every lab in `tests/cases/<lab>/cases.toml` (slow: runs
-//! Magic, KLayout, netgen and ngspice): `cargo test --test grade_cases`. Each case must fail
+//! Magic, KLayout, netgen and ngspice): `cargo test --release --test integration grade_cases::`. Each case must fail
 //! the checks its manifest lists under `fails` and pass those under `passes`; the reference
 //! case passes every check.
-#[path = "grade_support.rs"]
-mod support;
+use crate::grade_support as support;
 
 use gatelabs::grade::{report, Grade};
 

@@ -1,6 +1,5 @@
 //! Shared helpers for the charz tests: kit cells as stand-in netlists (read from the kit at
 //! test time) and runs of OpenSTA/OpenROAD over a Liberty file.
-#![allow(dead_code)]
 use gatelabs::charz::{CellSpec, OutputSpec, SupplyPins};
 use gatelabs::tool;
 use std::path::{Path, PathBuf};

@@ -2,10 +2,8 @@
 //! nand2_1 and mux2i_1 stand-ins at all nine corners with 7x7 tables in parallel, per-job
 //! times with ngspice's simulation share, nine libraries read cleanly by OpenSTA and
 //! OpenROAD, and the interpolation check on every arc at tt.
-#[path = "charz_support.rs"]
-mod support;
-#[path = "liberty_support.rs"]
-mod liberty_support;
+use crate::charz_support as support;
+use crate::liberty_support;
 
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::interpolation::{check_point, segment_midpoint};

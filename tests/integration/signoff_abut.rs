@@ -1,4 +1,4 @@
-//! Slow tool tests of the abutment check (`cargo test --test signoff_abut`): every cell in
+//! Slow tool tests of the abutment check (`cargo test --release --test integration signoff_abut::`): every cell in
 //! cells/ with each other and with kit cells showing every kit edge profile, clean in the
 //! screen and both decks; a copy with its NPC band back on its gate contacts is caught.
 use gatelabs::build::CellSources;

@@ -26,10 +26,8 @@ use gatelabs::views::passgate;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 use std::time::{Duration, Instant};
-#[path = "views_support.rs"]
-mod views_support;
-#[path = "liberty_support.rs"]
-mod liberty_support;
+use crate::views_support;
+use crate::liberty_support;
 use views_support::{covered_cells, library_cells, merged_lib_dir, root};
 
 /// The merged per-corner libraries.

@@ -1,5 +1,5 @@
 //! Slow tool tests of Magic extraction and netgen LVS on the kit inv_1 stand-in:
-//! `cargo test --test signoff_lvs`. Matches as drawn; fails without a drain contact or
+//! `cargo test --release --test integration signoff_lvs::`. Matches as drawn; fails without a drain contact or
 //! against a reference with two pins swapped.
 use gatelabs::signoff::{self, edit_gds, extract, kit, lvs, Edit, Rect};
 use gatelabs::tech::GdsLayer;

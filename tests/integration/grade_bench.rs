@@ -1,9 +1,8 @@
 //! Grading time, for docs/bench/grader.md (ignored: it measures, it does not test):
-//! `cargo test --release --test grade_bench -- --ignored --nocapture`.
+//! `cargo test --release --test integration grade_bench:: -- --ignored --nocapture`.
 //! Grades one reference submission alone, then a folder of 50 submissions made by cycling
 //! through the tg_1 cases, and prints where the time goes per check.
-#[path = "grade_support.rs"]
-mod support;
+use crate::grade_support as support;
 
 use gatelabs::grade::{checks, Grade};
 use std::time::Instant;

@@ -8,8 +8,7 @@ use gatelabs::signoff::{self, Edit, Rect};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
 use std::time::Duration;
-#[path = "views_support.rs"]
-mod views_support;
+use crate::views_support;
 
 const LIMIT: Duration = Duration::from_secs(180);
 const TOP: &str = "gatelabs__lsup_1";

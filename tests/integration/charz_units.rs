@@ -1,7 +1,6 @@
 //! Fast charz checks without simulation: functions, arcs, corners, tables, netlists, and the
 //! header facts we copy from the kit's libraries.
-#[path = "charz_support.rs"]
-mod support;
+use crate::charz_support as support;
 
 use gatelabs::charz::arcs::{plan_arcs, TimingSense};
 use gatelabs::charz::corner::{Corner, Process};

@@ -1,6 +1,5 @@
 //! Shared helpers of the grader tests: the case manifests in `tests/cases/<lab>/cases.toml`,
 //! staging each case as a submission folder named after it, and scratch folders.
-#![allow(dead_code)]
 use gatelabs::build::CellSources;
 use gatelabs::grade::{lab, Grader, TOOL_LIMIT};
 use gatelabs::signoff::{edit_gds, Edit, Rect};

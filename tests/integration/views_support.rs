@@ -1,5 +1,4 @@
 //! Shared helpers for the views tests: which cells they cover.
-#![allow(dead_code)]
 use gatelabs::views::cell::cells_with_lef;
 use std::path::PathBuf;
 

@@ -10,8 +10,7 @@ use gatelabs::charz::verilog::check_model;
 use gatelabs::charz::{CellSpec, OutputSpec, SupplyPins};
 use gatelabs::views::cell::CellView;
 use std::path::PathBuf;
-#[path = "views_support.rs"]
-mod views_support;
+use crate::views_support;
 use views_support::{covered_cells, root};
 
 

@@ -7,8 +7,7 @@
 use gatelabs::charz::corner::{Corner, Process};
 use gatelabs::views::library::{characterize_cells, prepare_cells, production_options};
 use std::path::PathBuf;
-#[path = "views_support.rs"]
-mod views_support;
+use crate::views_support;
 use views_support::root;
 
 /// The cells whose internal nodes swing only to VDD - Vtn before restoration (fa16_1's H/HN

@@ -1,8 +1,7 @@
 //! The grader on bad input: empty, garbage, oversized and incomplete submissions, and tools
 //! that run out of time. Each gives a clear reason and a 0 for the checks it blocks, never a
-//! panic or a hang: `cargo test --test grade_bad_input`.
-#[path = "grade_support.rs"]
-mod support;
+//! panic or a hang: `cargo test --release --test integration grade_bad_input::`.
+use crate::grade_support as support;
 
 use gatelabs::grade::{lab, submission::MAX_FILE_BYTES, Grade, Grader};
 use std::path::Path;

@@ -1,7 +1,6 @@
 //! Every lab in `labs/` is well formed: `lab.toml` loads, its Verilog model runs under
-//! iverilog for every legal vector, and its skeleton builds: `cargo test --test grade_labs`.
-#[path = "grade_support.rs"]
-mod support;
+//! iverilog for every legal vector, and its skeleton builds: `cargo test --release --test integration grade_labs::`.
+use crate::grade_support as support;
 
 use gatelabs::grade::{expect, lab::{self, Lab}};
 

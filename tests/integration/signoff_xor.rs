@@ -1,4 +1,4 @@
-//! Slow tool test of the XOR uniqueness check: `cargo test --test signoff_xor`.
+//! Slow tool test of the XOR uniqueness check: `cargo test --release --test integration signoff_xor::`.
 use gatelabs::signoff::{self, edit_gds, kit, xor_against_kit, Edit, Rect};
 use gatelabs::tech::GdsLayer;
 use std::time::Duration;

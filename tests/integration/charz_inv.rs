@@ -1,10 +1,8 @@
 //! inv_1 (kit netlist as a stand-in) at tt with 3x3 tables: sanity against the kit's own
 //! library, a Liberty that OpenSTA and OpenROAD read without complaint, the interpolation
 //! check passing on our library and catching a damaged copy.
-#[path = "charz_support.rs"]
-mod support;
-#[path = "liberty_support.rs"]
-mod liberty_support;
+use crate::charz_support as support;
+use crate::liberty_support;
 
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::interpolation::{check_point, segment_midpoint};

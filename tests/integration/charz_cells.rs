@@ -1,10 +1,8 @@
 //! inv_1, nand2_1 and mux2i_1 (kit netlists as stand-ins) at tt with 3x3 tables through the
 //! parallel runner: timing senses, one library read cleanly by OpenSTA and OpenROAD and
 //! usable for timing, Verilog models checked with iverilog, and failed measurements named.
-#[path = "charz_support.rs"]
-mod support;
-#[path = "liberty_support.rs"]
-mod liberty_support;
+use crate::charz_support as support;
+use crate::liberty_support;
 
 use gatelabs::charz::arcs::TimingSense;
 use gatelabs::charz::corner::Corner;

@@ -1,6 +1,6 @@
 //! The model set (src/models.rs): (a) our fast include list gives the same results as the
 //! kit's full `.lib` corner wrapper it stands in for, and the comparison sees a different
-//! model set (the damaged case); (b, ignored: `cargo test --release --test models -- --ignored
+//! model set (the damaged case); (b, ignored: `cargo test --release --test integration models:: -- --ignored
 //! --nocapture`) the measurements behind docs/models.md: device currents and every
 //! characterization simulation of our cells with the continuous and the micro-binned set.
 use gatelabs::charz::corner::{Corner, Process};
@@ -14,8 +14,7 @@ use gatelabs::views::library::prepare_cells;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::time::{Duration, Instant};
-#[path = "views_support.rs"]
-mod views_support;
+use crate::views_support;
 use views_support::covered_cells;
 
 fn tmp(name: &str) -> PathBuf {

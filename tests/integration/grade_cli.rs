@@ -1,7 +1,6 @@
 //! `gatelabs grade` as course staff run it: one submission (table or JSON, exit status) and
-//! a folder of submissions (gradebook CSV): `cargo test --test grade_cli`.
-#[path = "grade_support.rs"]
-mod support;
+//! a folder of submissions (gradebook CSV): `cargo test --release --test integration grade_cli::`.
+use crate::grade_support as support;
 
 use std::path::Path;
 use std::process::{Command, Output};

@@ -6,8 +6,7 @@ use gatelabs::views::cell::lef_size;
 use gatelabs::views::cell_name;
 use gatelabs::views::lef_check::{self, Box2};
 use std::path::{Path, PathBuf};
-#[path = "views_support.rs"]
-mod views_support;
+use crate::views_support;
 use views_support::{covered_cells, root};
 
 

@@ -1,5 +1,5 @@
 //! Slow tool tests of the DRC runners and placement wrappers on the kit inv_1 stand-in:
-//! `cargo test --test signoff_drc`. Clean in context, dirty when a sliver is drawn.
+//! `cargo test --release --test integration signoff_drc::`. Clean in context, dirty when a sliver is drawn.
 use gatelabs::signoff::{
     self, abutment_array, edit_gds, kit, klayout_drc, magic_drc, render_png, tap_wrap, Edit, Rect,
 };

@@ -1,6 +1,5 @@
 //! Reading written Liberty back with the `liberty-db` crate, a complete Liberty model that
 //! shares no code with our writer or our small reader, and the checks made on what it reads.
-#![allow(dead_code)]
 use liberty_db::{DefaultCtx, Library};
 use std::path::Path;
 

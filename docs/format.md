@@ -13,7 +13,7 @@ blank lines are skipped; words are separated by spaces or tabs. The first word o
 is its statement. A line the parser cannot read stops the build with
 `<file>:<line>: <what was expected>`.
 
-This page is the grammar. `tests/docs_format.rs` builds every example below whose block is
+This page is the grammar. `tests/integration/docs_format.rs` builds every example below whose block is
 marked `sym` or `route` with the real parser and generator, and checks that every word
 either parser accepts appears on this page.
 
@@ -281,7 +281,7 @@ scripts already set it, and tg_1 routes the same either way.
 (`tech::EDGE_LAYERS`) as Magic mask hints, so the GDS Magic writes back still abuts kit cells.
 Magic 8.3.629, the version here, prints "Mask-hint property number of values is not divisible
 by four. Truncated." once per hint rectangle on load, even for a well-formed property (the kit's
-own `tapvpwrvgnd_1.mag` prints it too). Nothing is truncated: `tests/views_mag.rs` loads every
+own `tapvpwrvgnd_1.mag` prints it too). Nothing is truncated: `tests/integration/views_mag.rs` loads every
 built cell, writes GDS from Magic and checks every drawing layer equals ours. Ignore the message;
 do not delete the `MASKHINTS_*` properties, or the cell loses its npc/nsdm/psdm/hvtp bands and
 fails the template check (case `tests/cases/tg_1`, `mag_tight_implants`).

@@ -27,7 +27,7 @@ folder's; a cell folder without a corner's file fails the merge, which names eve
 
 The committed files were made that way from the merged `lib/` libraries of commit c67b35a,
 without simulating again; merging them gives those nine libraries back byte for byte.
-`tests/views_libs.rs` checks the split still holds. liberty-db reads every cell from the merged
+`tests/integration/views_libs.rs` checks the split still holds. liberty-db reads every cell from the merged
 library and from its own file, and every value (area, leakage, pg_pins, pins, every arc and
 table) must be equal. Splitting the merged library must give the committed files back
 byte for byte, and a copy of a cell file with one table value changed must show up as exactly that
@@ -51,7 +51,7 @@ Internal power stays one group per related pin (the default's worst case), as in
 **Timing sense is measured**, not taken from the function: every arc simulation also reads
 the output's level at the start of the input ramp and at the end, and the characterization
 fails, naming cell, corner, arc, table index and state, if the output did not move the way
-the function says (`tests/charz_cells.rs` feeds an inverter declared as a buffer and sees
+the function says (`tests/integration/charz_cells.rs` feeds an inverter declared as a buffer and sees
 that error). The sense of each state is the direction measured there.
 
 What the state arcs change, at tt 27 C, slew 0.122 ns, load 0.0095 pF (datasheet point):
@@ -65,7 +65,7 @@ non-unate arc (mux2i_1 S->Y, cplsum_1 CIN/H->S, xnx2_1, tgmaj_1 H->COUT).
 
 ### OpenSTA reads and picks them
 
-`tests/views_libs.rs` (`opensta_picks_the_state_arc_under_case_analysis`) times each cell
+`tests/integration/views_libs.rs` (`opensta_picks_the_state_arc_under_case_analysis`) times each cell
 alone in OpenSTA for every timing group and both output edges: without case analysis the
 arrival equals the default table; with the side inputs held by `set_case_analysis` it
 equals that state's table (within 2e-5 ns).
@@ -98,7 +98,7 @@ transitions reach 2.5-3.3 ns at tt. Now, per output and corner:
   rounded down. At tt: cplsum_1 S 0.0884, mux2i_1 Y 0.0887, tgmaj_1 COUT 0.0778,
   xnx2_1 X 0.0836 / XN 0.0839 pF; tg_1 Y has no tables (pass-gate report) and keeps 0.181.
 
-`tests/views_libs.rs` reads every merged library with liberty-db and checks every transition
+`tests/integration/views_libs.rs` reads every merged library with liberty-db and checks every transition
 table at every index slew up to the related input's max_transition (and at that slew) and
 every index load up to max_capacitance (and at it): none exceeds the output's
 max_transition. A copy with max_capacitance raised to the largest load fails that check.
@@ -106,7 +106,7 @@ max_transition. A copy with max_capacitance raised to the largest load fails tha
 ## Read back with liberty-db
 
 Tests read every Liberty they write, and every committed one, with the `liberty-db` crate
-(`tests/liberty_support.rs`): it must parse, know every attribute (none left "undefined"),
+(`tests/integration/liberty_support.rs`): it must parse, know every attribute (none left "undefined"),
 and match the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` in units, thresholds, delay model,
 pg_pins (names, types, voltage names) and the attributes the kit's mux2i_1 pins carry. The
 datasheet generator keeps our small reader (`charz::liberty_reader`), so that liberty-db

@@ -9,7 +9,7 @@ ss 125 C 1.60 V on the extracted netlist with parasitic C. Every delivered cell 
 (Magic `drc(full)` and the kit deck between taps and in the abutment array, LVS unique
 match, no XOR-equal kit cell) and passes its lab's grader cases, whose simulation runs
 every input vector on the R+C extraction at tt 27 C and ss 125 C. All three characterized
-without failure at all nine corners (`make temps`); `tests/views_cold.rs` keeps them
+without failure at all nine corners (`make temps`); `tests/integration/views_cold.rs` keeps them
 checked at ss -40 C.
 
 | cell | devices | sites | goal | worst delay tt / ss (ns) | swing |
@@ -121,13 +121,13 @@ until the pull-down takes over, so its fall transition tracks A's slew. At 1.5 n
 slew and the smallest load it exceeds max_transition 1.5 ns: in the regenerated
 libraries 1.60 (tt 27 C), 1.59-1.62 (tt 125 / -40 C), 1.79-1.90 (ss); the ff corners are
 now below (1.46-1.48; they were 1.49-1.52 as first drawn, and tt 27 C was 1.63).
-`tests/views_libs.rs` (`every_library_reads_back_in_liberty_db_with_the_kits_structure`)
+`tests/integration/views_libs.rs` (`every_library_reads_back_in_liberty_db_with_the_kits_structure`)
 reports it; the libraries as first committed had the same excess (values above). A fix needs COUT restored
 by a driven stage (e.g. an inverter pair, or a static carry) instead of a pass output.
 
 (The 10-site redraw above would have widened this excess to SUM at every corner; that is why it was not taken.)
 
-All three now characterize at all nine corners without failure. `tests/views_cold.rs`
+All three now characterize at all nine corners without failure. `tests/integration/views_cold.rs`
 characterizes the three cells at ss_n40C_1v60 with 3x3 tables (fastest slew; 0.5, 9.5
 and 181 fF) on every `make test`; on the cells as first drawn it failed for all three
 (xnx8_1 A->X at 9.5 fF, ha_1 A->COUT at 0.5 fF, cplsum_1 CIN->S at 181 fF).

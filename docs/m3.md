@@ -40,7 +40,7 @@ bottom VGND rail: inv_1, nand2_1, nor2_1, buf_1, a21oi_1) and one above.
 | lsdn_1 | X = A, A from VPWR, X in VDDL | 5.06 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
 | lsiso_1 | X = A & !SLEEP, A from VDDL, SLEEP on VPWR | 7.82 x 5.44 | 0 / 0 in each | unique | no kit cell of this size |
 
-Checks shown to bite (tests/m3_lsup.rs): the lsup_1 layout against a reference whose input
+Checks shown to bite (tests/integration/m3_lsup.rs): the lsup_1 layout against a reference whose input
 inverter runs on VPWR does not match (VDDL is told apart); a poly strip just below the
 cell edge, which meets nothing between taps (KLayout clean there), fails both decks beside
 the kit rows; narrowed input nfets fail the contention sweep.
@@ -171,7 +171,7 @@ else static current is under 1 nA.
 | ff | 125 | 1.6 | 165 | 140 | 1.600 | 0.000 | 0.00 | 0.65 |
 | ff | 125 | 1.8 | 150 | 122 | 1.800 | 0.000 | -0.00 | 0.84 |
 
-The damaged copy (tests/m3_lsup.rs, and the grader case `weak_pulldown`): the input nfets
+The damaged copy (tests/integration/m3_lsup.rs, and the grader case `weak_pulldown`): the input nfets
 narrowed from 0.65 to 0.42 um. It never flips at ss -40 C and ss 27 C with VDDL 1.0 V
 (at ss 27 C it sits between the rails drawing 31 uA from VDDH): the check fails. It still
 passes the grader's two-corner simulation, which grades ss at VPWR 1.6 V.
@@ -180,7 +180,7 @@ passes the grader's two-corner simulation, which grades ss at VPWR 1.6 V.
 
 `labs/<cell>/` (lab.toml, skeleton.sym, skeleton.route, README.md) for all six: lsup_1,
 lsup_2, lsdn_1, lsiso_1, isolo_1 and isohi_1; grader cases in `tests/cases/<cell>/cases.toml`, run by
-`tests/grade_cases.rs`. Grader additions: `low_supply_volts` in lab.toml (VDDL driven at
+`tests/integration/grade_cases.rs`. Grader additions: `low_supply_volts` in lab.toml (VDDL driven at
 that voltage, inputs swing to it; 1.0 V for the shifters; with `down_shifter` the inputs
 swing to VPWR and the outputs are judged against VDDL; `high_inputs` keeps an isolation
 enable on VPWR), DRC beside kit rows for
@@ -209,7 +209,7 @@ Isolation cells (an input named SLEEP, like the kit's lpflow_inputiso cells):
 lsiso_1 carries both sets, its SLEEP relating to VPWR.
 Like the kit (LOWLVPWR = 1.8 V in its tt library), VDDL is characterized at the corner's
 supply voltage; the VDDL range is covered by the sweep above. OpenSTA reads every file
-(tests/views_libs.rs).
+(tests/integration/views_libs.rs).
 
 ## Placement in context
 
@@ -303,7 +303,7 @@ The fix, in the cell and in the builder:
   met1 way to an edge, and the router went up right at the pin. With M1M2_PR_M (met2 pad turned)
   old lsiso_1 would have had a via2 above SLEEP with exactly 0.14 um to spare; the router left a
   short there instead, so the check does not count turned vias. Each pin is checked alone. All 15 cells in
-  cells/ pass with unchanged layouts except lsiso_1 (tests/pin_exit.rs); the old lsiso_1 fails
+  cells/ pass with unchanged layouts except lsiso_1 (tests/integration/pin_exit.rs); the old lsiso_1 fails
   on SLEEP (and, in the first routing pass the message reports, A).
 - `blocks/domains/run.sh all` with every M3 cell: PASS (router DRC 0, Magic 0, kit deck 0,
   `Circuits match uniquely`), 161 s pinned to two cores. TritonRoute took SLEEP out along the

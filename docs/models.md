@@ -52,7 +52,7 @@ Single devices (|Vgs| = |Vds| = VDD, l = 0.15 um, drain current in A) and the ki
 `sky130_fd_sc_hd__inv_1` (its own netlist, 0.1 ns input slew, 10 fF, delays and 20-80 %
 transitions in s). Columns: continuous (our lines), continuous with `nrd=0 nrs=0` on the
 device, micro-binned, and the ratio micro-binned / continuous. Run:
-`cargo test --release --test models measure_devices -- --ignored --nocapture`.
+`cargo test --release --test integration models::measure_devices -- --ignored --nocapture`.
 
 | Corner | Quantity | continuous | continuous, nrd=nrs=0 | micro-binned | micro-binned / continuous |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Every arc simulation of our cells' characterization (7x7 grid, every sensitizing
 edge; extracted netlists with parasitic C), same deck with only the model lines swapped;
 ratio micro-binned / continuous, median and (min-max). The extremes come from the fastest
 slews at the smallest loads, where delays are a few ps and the ratio of two small numbers
-swings. Run: `cargo test --release --test models measure_our_cells -- --ignored --nocapture`
+swings. Run: `cargo test --release --test integration models::measure_our_cells -- --ignored --nocapture`
 (about 7 minutes).
 
 | Cell | Corner | delay ratio | transition ratio | simulations |
@@ -118,7 +118,7 @@ The kit's `.lib` wrappers load every device of the process. `spice_models` inclu
 what `nfet_01v8` and `pfet_01v8_hvt` need (parameters for the corner's process, the
 nominal resistor/capacitor parameters, `models_global.spice`, `models_fet.spice`): about
 0.25 s instead of 3.2 s for the combined wrapper, with identical results.
-`tests/models.rs` checks this in CI at tt 27 C and ss -40 C (largest difference 0 on nine
+`tests/integration/models.rs` checks this in CI at tt 27 C and ss -40 C (largest difference 0 on nine
 measured values), and checks that the micro-binned set is told apart (11.9-13.3 %). The
 equivalent fast lines for the micro-binned set (`model_lines(ModelSet::MicroBinned, ..)`,
 the two `.pm3.spice` files plus their mismatch parameters and `.option scale=1.0u`) equal

@@ -65,7 +65,7 @@ sign-off: all 5 cells pass, abutment included
 ## Abutment
 
 `gatelabs signoff` ends with the abutment check of all the cells it was given
-(`src/signoff/abut.rs`); `tests/signoff_abut.rs` runs it in CI on every cell with a `.sym` in
+(`src/signoff/abut.rs`); `tests/integration/signoff_abut.rs` runs it in CI on every cell with a `.sym` in
 `cells/`, so a new cell joins by being there.
 
 1. **Screen** (`scripts/signoff/abut_screen.py`, KLayout Python): every framed kit cell of
@@ -106,7 +106,7 @@ npc.2 x10 (npc.2 : min. npc spacing, should be manually merged if less than : 0.
 drawn NPC, so only the screen and the kit deck see any of this.) After it: every count above
 is zero (the block under `make check` output).
 
-Damaged copies the check must reject (`tests/signoff_abut.rs`):
+Damaged copies the check must reject (`tests/integration/signoff_abut.rs`):
 - mux2i_1 with its NPC put back as a full-width band on its gate contacts (1.175-1.545 um):
   1680 failing junctions (mux2i_1 against every kit cell and every other cell), kit deck
   70 x npc.1 and 2 x npc.2;
@@ -115,7 +115,7 @@ Damaged copies the check must reject (`tests/signoff_abut.rs`):
 
 Times (machine shared with other jobs): screen 2.4-4.2 s, layout 0.2-0.4 s, Magic 4.9-7.0 s,
 KLayout 5.6-10.6 s per check (up to 8.8 / 15.7 / 17.0 s when the machine was busiest), so
-13-25 s per check. `tests/signoff_abut.rs` (clean check, damaged-NPC check, lvtn screen)
+13-25 s per check. `tests/integration/signoff_abut.rs` (clean check, damaged-NPC check, lvtn screen)
 took 42.0 s pinned to two cores (`taskset -c 0,1`): that is what it adds to CI. The
 screen grows with (our cells) x 442, the pair rows with (our cells)^2 in 2 x (our cells) rows.
 
@@ -147,10 +147,10 @@ The grader (`gatelabs grade`) uses the same screen and the same kit cover on eac
   (`abut::kit_array`, one layout, so each deck still runs twice per submission, not three
   times). Magic drc(full) does not check drawn NPC, so the npc case passes `drc_magic`.
 
-The references of all five labs still pass every check (`tests/grade_cases.rs`). Cost: see
+The references of all five labs still pass every check (`tests/integration/grade_cases.rs`). Cost: see
 docs/bench/grader.md (tg_1 reference alone 7.7 s before, 10.5 s after; a folder of 50 on four
 threads 4.0 s per submission before, 5.6 s after, in one session one after the other).
-`cargo test --release --test grade_cases` pinned to two cores (`taskset -c 0,1`), before and
+`cargo test --release --test integration grade_cases::` pinned to two cores (`taskset -c 0,1`), before and
 after back to back at load average 13: 141 s before, 158 s after (which grades one more case,
 npc_old_band); an earlier pair at load 15-20, not back to back, gave 200 s and 339 s.
 

@@ -7,9 +7,9 @@ C (Magic `ext2spice cthresh 0`), one ngspice session per cell and corner.
 How to reproduce:
 
 ```
-cargo test --release --test views_bench -- --ignored --nocapture   # tt + ss on 1 thread, then on all
+cargo test --release --test integration views_bench:: -- --ignored --nocapture   # tt + ss on 1 thread, then on all
 make temps                                                          # all 9 corners, all cells
-RAYON_NUM_THREADS=2 cargo test --release --test views_libs -- --test-threads=2   # the CI check on 2 threads
+RAYON_NUM_THREADS=2 cargo test --release --test integration views_libs:: -- --test-threads=2   # the CI check on 2 threads
 ```
 
 ## Per cell and corner (tt_027C_1v80 and ss_125C_1v60)
@@ -52,7 +52,7 @@ build and extraction of all cells 1 s.
 
 ## CI (2 cores)
 
-The CI check (`tests/views_libs.rs`) regenerates tt and ss_125C for every cell with a committed
+The CI check (`tests/integration/views_libs.rs`) regenerates tt and ss_125C for every cell with a committed
 LEF, then re-simulates one arc per cell: **51-59 s for the regeneration on 2 threads, 57 s for
 the three views test binaries together** (`RAYON_NUM_THREADS=2`, `--test-threads=2`). The
 interpolation checks cost about 1 s each.

@@ -1,8 +1,8 @@
 # Grader benchmark
 
-Measured with the ignored test `tests/grade_bench.rs`:
+Measured with the ignored test `tests/integration/grade_bench.rs`:
 
-    cargo test --release --test grade_bench -- --ignored --nocapture
+    cargo test --release --test integration grade_bench:: -- --ignored --nocapture
 
 It grades the tg_1 reference alone, then a folder of 50 submissions made by cycling
 through the nine tg_1 cases of `tests/cases/tg_1/cases.toml` (reference as .sym,
@@ -90,7 +90,7 @@ on the shared machine (load average 19-24 from other jobs, so absolute seconds a
 | of the folder: drc_magic | 190.9 s | 269.6 s | 1.41 |
 | of the folder: drc_klayout | 526.8 s | 723.7 s | 1.37 |
 
-`cargo test --release --test grade_cases` pinned to two cores (`taskset -c 0,1`), back to back
+`cargo test --release --test integration grade_cases::` pinned to two cores (`taskset -c 0,1`), back to back
 at load average 13: 141 s before, 158 s after (1.12; after also grades one more case,
 mux2i_1/npc_old_band). An earlier pair 15 minutes apart at load 15-20 gave 200 s and 339 s:
 on this shared machine only back-to-back pairs compare.

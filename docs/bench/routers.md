@@ -186,7 +186,7 @@ wiring changed (new LEF committed; its Liberty and datasheet must be regenerated
 `gatelabs signoff cells/cplsum_1`: Magic drc(full) 0 and kit deck 0 between taps and in
 the abutment array, LVS "Circuits match uniquely", unique against the kit (closest
 or4b_4, 16.4 um2 XOR), abutment screen 0 of 1772 junctions failing.
-`GRADE_CASES_LABS=cplsum_1 cargo test --release --test grade_cases` passes: the
+`GRADE_CASES_LABS=cplsum_1 cargo test --release --test integration grade_cases::` passes: the
 reference passes every check and each planted fault still fails as its manifest says
 (the met1-spacing island's neighbour, the wire at y 0.95-1.09 um, is where the case
 expects it).
