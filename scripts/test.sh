@@ -15,10 +15,54 @@ stage "build" cargo build --release --all-targets --quiet
 stage "unit and property tests" cargo test --release --lib
 stage "integration tests (tools)" cargo test --release --test integration
 stage "build every cell, merge the Liberty files" make --no-print-directory cells libs
-stage "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real
-stage "allcells block with a damaged LEF (must be rejected)" bash blocks/allcells/run.sh damaged
-stage "allcells block, our cells abutting each other" bash blocks/allcells/run.sh abutted
-stage "allcells block abutting, one NPC band moved (must be rejected)" bash blocks/allcells/run.sh abutted-damaged
-stage "4-bit ripple-carry chains (OpenROAD, sign-off, STA, post-route ngspice)" bash blocks/chains/run.sh test
-stage "4-bit chains damaged: kit chain with swapped sums, fa28_1 chain with a moved LEF pin (must be rejected)" bash blocks/chains/run.sh damaged
-stage "domains block (M3 cells, VDDL strap) and its VDDL-VPWR short (must be rejected)" bash blocks/domains/run.sh
+# The block flows are single-threaded for most of their run (ORFS stages, Magic, KLayout,
+# netgen), so they run BLOCK_JOBS at a time (default 2, longest first); each one's log is
+# printed whole when it ends, with its time and the phase's wall time at the end.
+blocks() {
+  local jobs=${BLOCK_JOBS:-2} logs=build/test-logs start=$SECONDS failed=()
+  rm -rf "$logs"; mkdir -p "$logs"
+  local names=() cmds=()
+  add() { names+=("$1"); shift; cmds+=("$*"); }
+  add "4-bit chains damaged: kit chain with swapped sums, our first chain cell with a moved LEF pin (must be rejected)" \
+    bash blocks/chains/run.sh damaged
+  local cell
+  for cell in $(bash blocks/chains/run.sh names); do
+    add "4-bit ripple-carry chain of $cell (OpenROAD, sign-off, STA, post-route ngspice)" bash blocks/chains/run.sh test --cell "$cell"
+  done
+  add "allcells block, our cells abutting each other" bash blocks/allcells/run.sh abutted
+  add "domains block (M3 cells, VDDL strap) and its VDDL-VPWR short (must be rejected)" bash blocks/domains/run.sh
+  add "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real
+  add "allcells block with a damaged LEF (must be rejected)" bash blocks/allcells/run.sh damaged
+  add "allcells block abutting, one NPC band moved (must be rejected)" bash blocks/allcells/run.sh abutted-damaged
+  local i pids=() begun=() running=0 next=0 done_count=0
+  report() {
+    local k=$1 rc=$2
+    echo "=== stage: ${names[$k]}"
+    cat "$logs/$k.log"
+    echo "=== stage: ${names[$k]} took $((SECONDS - begun[k])) s$([ "$rc" = 0 ] || echo " (FAILED, exit $rc)")"
+    [ "$rc" = 0 ] || failed+=("${names[$k]}")
+  }
+  while [ $done_count -lt ${#names[@]} ]; do
+    while [ $running -lt "$jobs" ] && [ $next -lt ${#names[@]} ]; do
+      begun[next]=$SECONDS
+      echo "--- started: ${names[$next]}"
+      ( ${cmds[$next]} ) > "$logs/$next.log" 2>&1 &
+      pids[next]=$!
+      running=$((running + 1)); next=$((next + 1))
+    done
+    local finished rc=0
+    wait -n -p finished "${pids[@]}" || rc=$?
+    for i in "${!pids[@]}"; do
+      if [ "${pids[i]}" = "$finished" ]; then
+        report "$i" "$rc"; unset 'pids[i]'
+        running=$((running - 1)); done_count=$((done_count + 1))
+      fi
+    done
+  done
+  echo "=== block flows: ${#names[@]} in $((SECONDS - start)) s wall, $jobs at a time"
+  if [ ${#failed[@]} -gt 0 ]; then
+    printf 'FAILED: %s\n' "${failed[@]}"
+    return 1
+  fi
+}
+stage "block flows (OpenROAD, sign-off, STA, ngspice)" blocks

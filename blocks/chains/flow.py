@@ -547,9 +547,13 @@ def main():
     ap.add_argument("--root", default=REPO, help="tree holding build/cells/, build/lib/ and cells/")
     ap.add_argument("--damage", choices=["sum-swap", "lef"], help="run a damaged copy; PASS = rejected")
     ap.add_argument("--nproc", type=int, default=2)
+    ap.add_argument("--names", action="store_true", help="print the selected cells, one per line, and stop")
     a = ap.parse_args()
     todo = [(c, b, buf) for c, b, buf in read_chain_list(a.list)
             if (not a.bits or b in a.bits) and (not a.cell or c in a.cell or short(c) in a.cell)]
+    if a.names:
+        print("\n".join(dict.fromkeys(c for c, _, _ in todo)))
+        return 0
     if not todo:
         log("RESULT: FAIL (no block selected)")
         return 1

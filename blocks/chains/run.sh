@@ -4,6 +4,7 @@
 #   blocks/chains/run.sh test       4-bit blocks (make test)
 #   blocks/chains/run.sh all        every width (make chains), then the tables of docs/m2_chains.md
 #                                   and the chain table in docs/m2.md
+#   blocks/chains/run.sh names      the cells of the 4-bit blocks, one per line (make test runs them side by side)
 #   blocks/chains/run.sh damaged    4-bit kit chain routed with S1/S2 swapped, and the 4-bit chain of
 #                                   our first cell with its SUM LEF pin moved: both must be rejected
 # Extra arguments go to flow.py (e.g. --cell fa16_1, --damage lef). Last line: RESULT: PASS|FAIL.
@@ -15,6 +16,7 @@ py="$repo/.venv/bin/python"
 mode="${1:-test}"; shift || true
 case "$mode" in
   test)    exec "$py" "$here/flow.py" --bits 4 "$@" ;;
+  names)   exec "$py" "$here/flow.py" --bits 4 --names "$@" ;;
   all)     rc=0; "$py" "$here/flow.py" "$@" || rc=$?
            "$py" "$here/table.py" --write "$repo/docs/m2_chains.md" --write "$repo/docs/m2.md"; exit $rc ;;
   damaged) rc=0; "$py" "$here/flow.py" --bits 4 --cell sky130_fd_sc_hd__fa_1 --damage sum-swap "$@" || rc=$?
@@ -22,5 +24,5 @@ case "$mode" in
            own="$(grep -v '^\s*#' "$here/chains.txt" | awk 'NF && $1 !~ /^sky130_fd_sc_hd__/ {print $1; exit}')"
            if [ -n "$own" ]; then "$py" "$here/flow.py" --bits 4 --cell "$own" --damage lef "$@" || rc=$?; fi
            exit $rc ;;
-  *) echo "usage: $0 [test|all|damaged] [flow.py args]" >&2; exit 2 ;;
+  *) echo "usage: $0 [test|names|all|damaged] [flow.py args]" >&2; exit 2 ;;
 esac

@@ -317,11 +317,21 @@ pub fn check_abutment(cells: &[AbutCell], out: &Path, limit: Duration) -> Result
     let t = Instant::now();
     let layout = pair_layout(cells, &screen.cover, &out.join("pairs.gds"), limit)?;
     timed("layout", t);
-    let t = Instant::now();
-    let magic = magic_drc(&layout.gds, &layout.top, &out.join("magic"), limit)?;
-    timed("Magic", t);
-    let t = Instant::now();
-    let klayout = klayout_drc(&layout.gds, &layout.top, &out.join("klayout"), limit)?;
-    timed("KLayout", t);
+    // The two decks read the same GDS and each keeps about one core busy: run them side by side.
+    let start = Instant::now();
+    let (magic, klayout) = std::thread::scope(|scope| {
+        let magic = scope.spawn(|| {
+            let report = magic_drc(&layout.gds, &layout.top, &out.join("magic"), limit);
+            (report, start.elapsed())
+        });
+        let klayout = klayout_drc(&layout.gds, &layout.top, &out.join("klayout"), limit);
+        let klayout_seconds = start.elapsed();
+        let (magic, magic_seconds) = magic.join().expect("the Magic DRC thread panicked");
+        (magic.map(|r| (r, magic_seconds)), klayout.map(|r| (r, klayout_seconds)))
+    });
+    let (magic, magic_seconds) = magic?;
+    let (klayout, klayout_seconds) = klayout?;
+    stage_seconds.push(("Magic".into(), magic_seconds.as_secs_f64()));
+    stage_seconds.push(("KLayout (beside Magic)".into(), klayout_seconds.as_secs_f64()));
     Ok(AbutmentReport { screen, layout, magic, klayout, stage_seconds })
 }

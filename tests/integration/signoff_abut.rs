@@ -10,6 +10,10 @@ use std::time::Duration;
 
 const LIMIT: Duration = Duration::from_secs(600);
 const DAMAGED: &str = "mux2i_1";
+/// Beside the damaged cell, the damaged run keeps these two: enough to show the fault is
+/// caught against the kit and against our own cells while other cells stay clean; the clean
+/// run above covers every cell.
+const DAMAGED_COMPANY: [&str; 2] = ["tg_1", "xnx2_1"];
 
 /// Every cell folder with a symbolic source, as the Makefile finds them.
 fn cell_dirs() -> Vec<PathBuf> {
@@ -65,6 +69,8 @@ fn every_cell_abuts_the_others_and_every_kit_edge_profile() {
 fn an_npc_band_back_on_its_gate_contacts_is_caught() {
     let dir = signoff::build_dir("test").join("abut_damaged");
     let (mut cells, layout) = built_cells(&dir.join("cells"), DAMAGED);
+    cells.retain(|c| c.gds.file_stem().is_some_and(|s| s == DAMAGED || DAMAGED_COMPANY.iter().any(|n| s == *n)));
+    assert_eq!(cells.len(), 3, "the damaged run's cells are missing from cells/");
     let layout = layout.unwrap();
     // Before the abutment rule each cell drew NPC full width, centred on its gate contacts.
     let gate_licon = layout
