@@ -6,66 +6,103 @@
 //! the check runs on a flattened copy of the top cell: markers are then top coordinates.
 use super::drc::{group, Deck, DrcReport};
 use super::gds_edit::edit_gds;
-use super::runner::{gds_with_cell, output_dir, run, tail};
+use super::runner::{gds_with_cell, output_dir, run, script, tail};
 use super::{Rect, Result, RuleViolations, SignoffError, Stage};
 use crate::tool;
 use std::collections::HashMap;
 use std::path::Path;
 use std::time::{Duration, Instant};
 
+/// One layout for [`klayout_drc_batch`]: `top` of `gds`, flattened into
+/// `<out_dir>/flat.gds`, reported in `<out_dir>/klayout_drc.lyrdb`.
+pub struct DrcJob<'a> {
+    pub gds: &'a Path,
+    pub top: &'a str,
+    pub out_dir: &'a Path,
+}
+
 /// Runs the kit deck on `top` of `gds`, flattened into `<out_dir>/flat.gds`; the report
 /// is `<out_dir>/klayout_drc.lyrdb`.
 pub fn klayout_drc(gds: &Path, top: &str, out_dir: &Path, limit: Duration) -> Result<DrcReport> {
-    let gds = gds_with_cell(gds, top)?;
-    let dir = output_dir(out_dir)?;
+    let mut reports = klayout_drc_batch(&[DrcJob { gds, top, out_dir }], limit)?;
+    Ok(reports.remove(0))
+}
+
+/// Runs the kit deck on several layouts in one KLayout process, one after the other
+/// (`scripts/signoff/klayout_drc_many.rb` gives each a fresh DRC engine, as `klayout -r
+/// deck` does): KLayout's start-up, about 2.3 s, is paid once. Reports in job order.
+pub fn klayout_drc_batch(jobs: &[DrcJob], limit: Duration) -> Result<Vec<DrcReport>> {
+    if jobs.is_empty() {
+        return Ok(Vec::new());
+    }
     let start = Instant::now();
-    let flat = dir.join("flat.gds");
-    edit_gds(&gds, top, &[], &flat, limit)?;
+    let mut prepared = Vec::with_capacity(jobs.len());
+    let mut list = String::new();
+    for job in jobs {
+        let gds = gds_with_cell(job.gds, job.top)?;
+        let dir = output_dir(job.out_dir)?;
+        let flat = dir.join("flat.gds");
+        edit_gds(&gds, job.top, &[], &flat, limit)?;
+        let report = dir.join("klayout_drc.lyrdb");
+        // A stale report from an earlier run must not pass for this one.
+        let _ = std::fs::remove_file(&report);
+        for path in [&flat, &report] {
+            if path.to_str().is_none_or(|p| p.contains(char::is_whitespace)) {
+                return Err(SignoffError::tool("klayout", format!("path {} has white space or is not UTF-8", path.display())));
+            }
+        }
+        list.push_str(&format!("{} {} {}\n", flat.display(), job.top, report.display()));
+        prepared.push((gds, dir, report));
+    }
     let flatten = Stage {
         name: "flatten".into(),
         seconds: start.elapsed().as_secs_f64(),
     };
+    let run_dir = &prepared[0].1;
+    let job_list = run_dir.join("klayout_drc_jobs.txt");
+    std::fs::write(&job_list, list).map_err(|e| SignoffError::tool("klayout", format!("{}: {e}", job_list.display())))?;
     let deck = tool::sky130a().join("libs.tech/klayout/drc/sky130A_mr.drc");
-    let report = dir.join("klayout_drc.lyrdb");
-    // A stale report from an earlier run must not pass for this one.
-    let _ = std::fs::remove_file(&report);
+    let runner = script("klayout_drc_many.rb");
     let defines = [
-        format!("input={}", flat.display()),
-        format!("top_cell={top}"),
-        format!("report={}", report.display()),
+        format!("deck={}", deck.display()),
+        format!("jobs={}", job_list.display()),
         "feol=1".into(),
         "beol=1".into(),
         "offgrid=1".into(),
         "thr=4".into(),
     ];
-    let mut args = vec!["-b", "-r", deck.to_str().unwrap_or_default()];
+    let mut args = vec!["-b", "-r", runner.to_str().unwrap_or_default()];
     for define in &defines {
         args.extend(["-rd", define.as_str()]);
     }
-    let run = run("klayout", &args, &dir, limit)?;
-    let xml = std::fs::read_to_string(&report).map_err(|_| {
-        SignoffError::tool(
-            "klayout",
-            format!("wrote no report; output ends:\n{}", tail(&run.text())),
-        )
-    })?;
-    let rules = parse_lyrdb(&xml)?;
-    Ok(DrcReport {
-        deck: Deck::KlayoutMr,
-        gds,
-        top: top.to_string(),
-        total: rules.iter().map(|r| r.count).sum(),
-        rules,
-        report_file: report,
-        stages: vec![
-            flatten,
-            Stage {
-                name: "check".into(),
-                seconds: run.seconds,
-            },
-        ],
-        seconds: start.elapsed().as_secs_f64(),
-    })
+    let run = run("klayout", &args, run_dir, limit)?;
+    let mut reports = Vec::with_capacity(jobs.len());
+    for (job, (gds, _, report)) in jobs.iter().zip(prepared) {
+        let xml = std::fs::read_to_string(&report).map_err(|_| {
+            SignoffError::tool(
+                "klayout",
+                format!("wrote no report for {}; output ends:\n{}", job.top, tail(&run.text())),
+            )
+        })?;
+        let rules = parse_lyrdb(&xml)?;
+        reports.push(DrcReport {
+            deck: Deck::KlayoutMr,
+            gds,
+            top: job.top.to_string(),
+            total: rules.iter().map(|r| r.count).sum(),
+            rules,
+            report_file: report,
+            stages: vec![
+                flatten.clone(),
+                Stage {
+                    name: format!("check ({} layouts in one KLayout run)", jobs.len()),
+                    seconds: run.seconds,
+                },
+            ],
+            seconds: start.elapsed().as_secs_f64(),
+        });
+    }
+    Ok(reports)
 }
 
 /// Violations per category of a KLayout report database (lyrdb XML).

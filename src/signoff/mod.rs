@@ -26,7 +26,7 @@ pub use drc::{DrcReport, RuleViolations};
 pub use error::{Result, SignoffError};
 pub use extract::{extract, Extraction};
 pub use gds_edit::{edit_gds, Edit, EditCount};
-pub use klayout_drc::klayout_drc;
+pub use klayout_drc::{klayout_drc, klayout_drc_batch, DrcJob};
 pub use lvs::{lvs, LvsReport};
 pub use magic_drc::magic_drc;
 pub use place::{abutment_array, beside_kit_rows, tap_wrap, Placement};

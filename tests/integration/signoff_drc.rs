@@ -1,7 +1,7 @@
 //! Slow tool tests of the DRC runners and placement wrappers on the kit inv_1 stand-in:
 //! `cargo test --release --test integration signoff_drc::`. Clean in context, dirty when a sliver is drawn.
 use gatelabs::signoff::{
-    self, abutment_array, edit_gds, kit, klayout_drc, magic_drc, render_png, tap_wrap, Edit, Rect,
+    self, abutment_array, edit_gds, kit, klayout_drc, klayout_drc_batch, magic_drc, render_png, tap_wrap, Edit, Rect,
 };
 use gatelabs::tech::GdsLayer;
 use std::path::PathBuf;
@@ -127,6 +127,32 @@ fn slivers_below_spacing_fail_both_decks() {
     )
     .unwrap();
     assert!(dir.join("sliver.png").metadata().unwrap().len() > 1000);
+}
+
+/// One KLayout process checking several layouts must report each one's violations
+/// against that layout only: a clean and a damaged wrapper, in both orders.
+#[test]
+fn a_batch_of_layouts_keeps_each_ones_violations() {
+    let dir = test_dir("drc_batch");
+    let clean = tap_wrap(&inv_gds(&dir), INV, &dir.join("clean.gds"), LIMIT).unwrap();
+    let damaged_gds = dir.join("inv_1_sliver.gds");
+    let sliver = Edit::Add { layer: MET1, rect: Rect::new(0.30, 0.34, 0.90, 0.60) };
+    edit_gds(&inv_gds(&dir), INV, &[sliver], &damaged_gds, LIMIT).unwrap();
+    let damaged = tap_wrap(&damaged_gds, INV, &dir.join("damaged.gds"), LIMIT).unwrap();
+    for (order, layouts) in [("clean first", [&clean, &damaged]), ("damaged first", [&damaged, &clean])] {
+        let out: Vec<_> = (0..2).map(|i| dir.join(format!("{order}_{i}").replace(' ', "_"))).collect();
+        let jobs: Vec<_> = layouts
+            .iter()
+            .zip(&out)
+            .map(|(p, o)| signoff::DrcJob { gds: &p.gds, top: &p.top, out_dir: o })
+            .collect();
+        let reports = klayout_drc_batch(&jobs, LIMIT).unwrap();
+        for (placed, report) in layouts.iter().zip(&reports) {
+            let is_damaged = std::ptr::eq(*placed, &damaged);
+            assert_eq!(report.count("m1.2") > 0, is_damaged, "{order}:\n{}", report.summary());
+            assert_eq!(report.is_clean(), !is_damaged, "{order}:\n{}", report.summary());
+        }
+    }
 }
 
 #[test]

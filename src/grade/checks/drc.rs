@@ -14,10 +14,26 @@ pub enum Drc {
 }
 
 impl Drc {
-    fn deck(&self, placed: &Placement, dir: &Path, limit: Duration) -> signoff::Result<DrcReport> {
+    /// The deck on every context. KLayout takes them all in one process (its start-up
+    /// costs more than a small cell's check); Magic starts fast, so its runs go side by side.
+    fn decks(&self, contexts: &[(&str, &Placement)], work_dir: &Path, limit: Duration) -> Vec<signoff::Result<DrcReport>> {
+        let dirs: Vec<_> = contexts.iter().map(|(context, _)| work_dir.join(self.name()).join(context.replace(' ', "_"))).collect();
         match self {
-            Drc::Magic => signoff::magic_drc(&placed.gds, &placed.top, dir, limit),
-            Drc::Klayout => signoff::klayout_drc(&placed.gds, &placed.top, dir, limit),
+            Drc::Magic => {
+                use rayon::prelude::*;
+                contexts.par_iter().zip(&dirs).map(|((_, placed), dir)| signoff::magic_drc(&placed.gds, &placed.top, dir, limit)).collect()
+            }
+            Drc::Klayout => {
+                let jobs: Vec<_> = contexts
+                    .iter()
+                    .zip(&dirs)
+                    .map(|((_, placed), dir)| signoff::DrcJob { gds: &placed.gds, top: &placed.top, out_dir: dir })
+                    .collect();
+                match signoff::klayout_drc_batch(&jobs, limit) {
+                    Ok(reports) => reports.into_iter().map(Ok).collect(),
+                    Err(e) => contexts.iter().map(|_| Err(signoff::SignoffError::tool("klayout", e.to_string()))).collect(),
+                }
+            }
         }
     }
 }
@@ -41,12 +57,7 @@ impl Check for Drc {
         let mut contexts = vec![("tap wrap", &placements.tap), ("abutment array", &placements.array)];
         contexts.extend(placements.kit_rows.as_ref().map(|p| ("kit rows", p)));
         let slug = |context: &str| context.replace(' ', "_");
-        let check = |&(context, placed): &(&str, &Placement)| {
-            self.deck(placed, &ctx.work_dir.join(self.name()).join(slug(context)), ctx.limit)
-        };
-        // All contexts at once: they are independent tool runs.
-        use rayon::prelude::*;
-        let reports: Vec<_> = contexts.par_iter().map(check).collect();
+        let reports = self.decks(&contexts, &ctx.work_dir, ctx.limit);
         let clean = if contexts.len() > 2 { "clean between kit taps, in the abutment array (with itself and beside kit cells) and between kit rows" } else { "clean between kit taps and in the abutment array (with itself and beside kit cells)" };
         for ((context, placed), result) in contexts.into_iter().zip(reports) {
             let slug = slug(context);
