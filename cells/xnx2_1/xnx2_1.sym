@@ -5,11 +5,9 @@
 #    stacks A.BN and B.AN on XN, inverter B.
 # p: the input-inverter pfets over the B / A gate pair of the run; the cross-coupled
 #    loads (X gated by XN, XN gated by X) beyond the right end of the n run.
-# A version with shared tails (6 pull-down nfets, 12 sites) did not route with the maze
-# router, nor with the negotiated one (64 and 400 rounds, met1 0/1, via 300, bend 0, both
-# orientations of the second run and of the loads), e.g. tails P (B) and Q (BN):
-#   n: AN A VGND B P A X AN Q BN VGND B BN . . . P AN XN A Q
-#   p: AN A VPWR B BN . . . . . . . XN X VPWR XN X
+# A version with shared tails (6 pull-down nfets, 12 sites) does not route: no placement
+# routes with the maze or the negotiated router, and an exact model of the routing grid
+# finds no wiring for the closest ones (tests/cases/xnx2_1/shared_tail_12/README.md).
 cell gatelabs__xnx2_1
 template unithd
 pins A:in B:in X:out XN:out

@@ -47,3 +47,12 @@ submission = "../../../labs/xnx2_1"
 fails = ["lvs", "sim"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
+
+# Issue 11 item 3: the 12-site shared-tail variant (12 devices). No placement of its 21
+# columns routed (shared_tail_12/README.md); this one, the closest, must keep failing the
+# build until a router or placement change makes it route, and then be looked at again.
+[[case]]
+name = "shared_tail_12"
+submission = "shared_tail_12"
+fails = ["build"]
+reason = { check = "build", contains = "still shares space after negotiating" }
