@@ -22,10 +22,12 @@ legal spot for the inverter pfets (one five-column strip or two three-column str
 
 | run | placements | routed | nets still sharing at the end |
 |---|---|---|---|
-| reference script (`met1=0`), n 0.60 / p 0.64 | 256 | 0 | 4 nets: 2, 5: 2, 6: 14, 7: 111, 8: 127 |
+| reference script (`met1=0`), n 0.60 / p 0.64 | 256 | 0 | 4 nets in 2 placements, 5 in 2, 6 in 14, 7 in 111, 8 in 127 |
 | the same at n 0.42 / p 0.42 | 256 | 0 | identical counts |
-| 5 random `order`s, share 250/1000/4000, growth 110-200, met1 0/1 each | 78 (first 78) | 0 | best 5 |
-| six other `cost` lines on this placement (share 100-4000, growth 105-300, via 200-300, bend 0) | 1 | 0 | 4 to 8 |
+| 5 random `order`s, share 250/1000/4000, growth 110-200, met1 0/1 each | 78 of them | 0 | best 5 |
+| six other `cost` lines on this placement (share 100-4000, growth 105-300, via 200-300, bend 0) | 1 | 0 | 7 or 8 |
+| split gate columns (`/net`, n 0.42 / p 0.62): inverter pfets over the break, loads over two nfet gates anywhere else | 416 | 0 | 7 in 26, 8 in 390 |
+| a local, uncommitted router change: every net ripped up every round, 300 rounds, growth 110/120/150 | 1 | 0 | at least 4 (A, AN, B, BN among them) |
 
 Narrower devices change nothing: the contacts' li1 and the gate-contact row stay where they
 are (contacts are stacked from the rail), so the routing channels are the same.
