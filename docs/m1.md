@@ -144,6 +144,6 @@ cell out: with CIN falling and H = 0, S took about 3 ns or never fell below 20 %
   - Again with the negotiated router (issue 11): all 256 12-site placements (mirror images once) at
     0.60/0.64 and 0.42/0.42, and 5 random orders and costs on 78 of them, routed none. An exact
     SAT model of the routing grid has no wiring for the three closest placements (each net kept
-    within 2 gate pitches of its pads), while it does for the 14-site reference. The closest is a
+    within a gate pitch of its pads), while it does for the 14-site reference. The closest is a
     grader case that must fail the build: `tests/cases/xnx2_1/shared_tail_12` (README: counts, the
     model, and a schematic comparison, 2 % faster and 4 % less charge than the 14 devices).

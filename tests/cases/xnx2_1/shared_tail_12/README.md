@@ -46,20 +46,21 @@ different nets and between distinct mcon cuts, pads and rails as fixed shapes, a
 per net from its first terminal to each other one. Minimum area and open-corner rules are left
 out, so the model admits more than the router does.
 
-| placement | each net's wiring kept within 2 gate pitches of its pads | result |
+| placement | each net's wiring kept within one gate pitch (0.48 um) of its outermost pads | result |
 |---|---|---|
 | reference xnx2_1 (14 sites) | yes / no | satisfiable / satisfiable (a control: the model accepts the cell that routes) |
 | this folder's (closest) | yes | **unsatisfiable** |
 | the next two closest (4 and 5 nets sharing) | yes | **unsatisfiable** |
 | one more (5 nets sharing) | yes | undecided in 25 min |
-| this folder's | no | (see the report of the session) |
+| this folder's | no | undecided in 50 min |
 
 So for the three placements the router came closest on, no legal wiring exists that keeps each
-net near its pads. Where it fails: one li1 track fits below the gate-contact row (y 0.85) and
-one above (1.87); a via on an n contact must sit at y 0.51 (met1 spacing to the rail), so a
-contact under another net's li1 track can only leave by a via on the channel floor; and both
-the P/Q pair (their contacts alternate along the row) and the X/XN pair (the loads' drains
-and gates alternate) must cross inside the same five columns around the break.
+net within a gate pitch of its pads. Our reading of why (not measured): one li1 track fits
+below the gate-contact row (y 0.85) and one above (1.87); a via on an n contact must sit at y
+0.51 (met1 spacing to the rail), so a contact under another net's li1 track can only leave by a
+via on the channel floor; and both the P/Q pair (their contacts alternate along the row) and
+the X/XN pair (the loads' drains and gates alternate) must cross inside the same five columns
+around the break.
 
 ## What it would have been worth
 
