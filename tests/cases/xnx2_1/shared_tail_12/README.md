@@ -51,8 +51,9 @@ out, so the model admits more than the router does.
 | reference xnx2_1 (14 sites) | yes / no | satisfiable / satisfiable (a control: the model accepts the cell that routes) |
 | this folder's (closest) | yes | **unsatisfiable** |
 | the next two closest (4 and 5 nets sharing) | yes | **unsatisfiable** |
-| one more (5 nets sharing) | yes | undecided in 25 min |
-| this folder's | no | undecided in 50 min |
+| two more (5 and 6 nets sharing) | yes | undecided in 25 min each |
+| this folder's, within two gate pitches | no | undecided in 25 min |
+| this folder's, anywhere in the cell | no | undecided in 50 min |
 
 So for the three placements the router came closest on, no legal wiring exists that keeps each
 net within a gate pitch of its pads. Our reading of why (not measured): one li1 track fits
