@@ -446,6 +446,9 @@ def run_block(root, cell, bits, damage, nproc):
             checks.append(("body check on a damaged copy", bool(seen), f"flagged {seen[:1]}" if seen else
                            "a body cut loose went unseen"))
         runnable = [c for c in CORNERS if c.name in periods and os.path.isfile(spice) and not loose]
+        if damage:
+            # a damaged copy only has to be rejected: the first corner's simulation does that
+            runnable = runnable[:1]
         # ngspice runs side by side (each single-threaded). Delays come from the carry-propagate
         # vector alone at a 50 ps step (0.6 % from a 20 ps step on ripple4_fa_1 at tt), on the RC and
         # on the C-only extraction (splits STA-vs-sim into wire R and the rest); the whole vector set
@@ -458,7 +461,7 @@ def run_block(root, cell, bits, damage, nproc):
             done = list(pool.map(lambda j: simulate(work, design, j[1], j[0], ins, outs, j[2], bits,
                                                     periods[j[0].name], j[3], j[4]), jobs))
         sims = {j[0].name + j[3]: r for j, r in zip(jobs, done)}
-        for corner in CORNERS:
+        for corner in (runnable if damage else CORNERS):
             if corner.name not in sims:
                 checks.append((f"ngspice {corner.name}", False, "no RC netlist or no STA delay for the period"))
                 continue

@@ -324,7 +324,7 @@ pub fn check_abutment(cells: &[AbutCell], out: &Path, limit: Duration) -> Result
             let report = magic_drc(&layout.gds, &layout.top, &out.join("magic"), limit);
             (report, start.elapsed())
         });
-        let klayout = klayout_drc(&layout.gds, &layout.top, &out.join("klayout"), limit);
+        let klayout = klayout_drc::klayout_drc_hierarchical(&layout.gds, &layout.top, &out.join("klayout"), limit);
         let klayout_seconds = start.elapsed();
         let (magic, magic_seconds) = magic.join().expect("the Magic DRC thread panicked");
         (magic.map(|r| (r, magic_seconds)), klayout.map(|r| (r, klayout_seconds)))
@@ -332,6 +332,6 @@ pub fn check_abutment(cells: &[AbutCell], out: &Path, limit: Duration) -> Result
     let (magic, magic_seconds) = magic?;
     let (klayout, klayout_seconds) = klayout?;
     stage_seconds.push(("Magic".into(), magic_seconds.as_secs_f64()));
-    stage_seconds.push(("KLayout (beside Magic)".into(), klayout_seconds.as_secs_f64()));
+    stage_seconds.push(("KLayout, hierarchical (beside Magic)".into(), klayout_seconds.as_secs_f64()));
     Ok(AbutmentReport { screen, layout, magic, klayout, stage_seconds })
 }

@@ -10,7 +10,7 @@ use super::runner::{gds_with_cell, output_dir, run, script, tail};
 use super::{Rect, Result, RuleViolations, SignoffError, Stage};
 use crate::tool;
 use std::collections::HashMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::time::{Duration, Instant};
 
 /// One layout for [`klayout_drc_batch`]: `top` of `gds`, flattened into
@@ -19,6 +19,19 @@ pub struct DrcJob<'a> {
     pub gds: &'a Path,
     pub top: &'a str,
     pub out_dir: &'a Path,
+}
+
+/// The deck on `top` of `gds` as drawn, hierarchy kept: the deck runs in KLayout's deep
+/// mode, which checks each repeated cell once and the places where instances meet, so a
+/// large array of a few cells takes about half the flat run's time. Counts and rules are
+/// the flat run's (the NPC-damaged abutment array gives npc.1 x62, npc.2 x2 both ways);
+/// markers are in the coordinates of the cell they fall in, so use it where only counts
+/// matter. Report: `<out_dir>/klayout_drc.lyrdb`.
+pub fn klayout_drc_hierarchical(gds: &Path, top: &str, out_dir: &Path, limit: Duration) -> Result<DrcReport> {
+    let gds = gds_with_cell(gds, top)?;
+    let dir = output_dir(out_dir)?;
+    let mut reports = run_deck(&[(gds, top, dir)], Vec::new(), Instant::now(), limit)?;
+    Ok(reports.remove(0))
 }
 
 /// Runs the kit deck on `top` of `gds`, flattened into `<out_dir>/flat.gds`; the report
@@ -36,29 +49,44 @@ pub fn klayout_drc_batch(jobs: &[DrcJob], limit: Duration) -> Result<Vec<DrcRepo
         return Ok(Vec::new());
     }
     let start = Instant::now();
-    let mut prepared = Vec::with_capacity(jobs.len());
-    let mut list = String::new();
+    let mut inputs = Vec::with_capacity(jobs.len());
+    let mut layouts = Vec::with_capacity(jobs.len());
     for job in jobs {
         let gds = gds_with_cell(job.gds, job.top)?;
         let dir = output_dir(job.out_dir)?;
         let flat = dir.join("flat.gds");
         edit_gds(&gds, job.top, &[], &flat, limit)?;
-        let report = dir.join("klayout_drc.lyrdb");
-        // A stale report from an earlier run must not pass for this one.
-        let _ = std::fs::remove_file(&report);
-        for path in [&flat, &report] {
-            if path.to_str().is_none_or(|p| p.contains(char::is_whitespace)) {
-                return Err(SignoffError::tool("klayout", format!("path {} has white space or is not UTF-8", path.display())));
-            }
-        }
-        list.push_str(&format!("{} {} {}\n", flat.display(), job.top, report.display()));
-        prepared.push((gds, dir, report));
+        inputs.push(gds);
+        layouts.push((flat, job.top, dir));
     }
     let flatten = Stage {
         name: "flatten".into(),
         seconds: start.elapsed().as_secs_f64(),
     };
-    let run_dir = &prepared[0].1;
+    let mut reports = run_deck(&layouts, vec![flatten], start, limit)?;
+    // Name the layout as given, not its flat copy.
+    for (report, gds) in reports.iter_mut().zip(inputs) {
+        report.gds = gds;
+    }
+    Ok(reports)
+}
+
+/// One KLayout process running the kit deck on each `(gds, top, out_dir)` in turn;
+/// `stages` (e.g. flattening) come before the check in each report's stage list.
+fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], stages: Vec<Stage>, start: Instant, limit: Duration) -> Result<Vec<DrcReport>> {
+    let mut list = String::new();
+    for (gds, top, dir) in layouts {
+        let report = dir.join("klayout_drc.lyrdb");
+        // A stale report from an earlier run must not pass for this one.
+        let _ = std::fs::remove_file(&report);
+        for path in [gds, &report] {
+            if path.to_str().is_none_or(|p| p.contains(char::is_whitespace)) {
+                return Err(SignoffError::tool("klayout", format!("path {} has white space or is not UTF-8", path.display())));
+            }
+        }
+        list.push_str(&format!("{} {} {}\n", gds.display(), top, report.display()));
+    }
+    let run_dir = &layouts[0].2;
     let job_list = run_dir.join("klayout_drc_jobs.txt");
     std::fs::write(&job_list, list).map_err(|e| SignoffError::tool("klayout", format!("{}: {e}", job_list.display())))?;
     let deck = tool::sky130a().join("libs.tech/klayout/drc/sky130A_mr.drc");
@@ -76,29 +104,29 @@ pub fn klayout_drc_batch(jobs: &[DrcJob], limit: Duration) -> Result<Vec<DrcRepo
         args.extend(["-rd", define.as_str()]);
     }
     let run = run("klayout", &args, run_dir, limit)?;
-    let mut reports = Vec::with_capacity(jobs.len());
-    for (job, (gds, _, report)) in jobs.iter().zip(prepared) {
+    let mut reports = Vec::with_capacity(layouts.len());
+    for (gds, top, dir) in layouts {
+        let report = dir.join("klayout_drc.lyrdb");
         let xml = std::fs::read_to_string(&report).map_err(|_| {
             SignoffError::tool(
                 "klayout",
-                format!("wrote no report for {}; output ends:\n{}", job.top, tail(&run.text())),
+                format!("wrote no report for {top}; output ends:\n{}", tail(&run.text())),
             )
         })?;
         let rules = parse_lyrdb(&xml)?;
+        let mut report_stages = stages.clone();
+        report_stages.push(Stage {
+            name: format!("check ({} layouts in one KLayout run)", layouts.len()),
+            seconds: run.seconds,
+        });
         reports.push(DrcReport {
             deck: Deck::KlayoutMr,
-            gds,
-            top: job.top.to_string(),
+            gds: gds.clone(),
+            top: top.to_string(),
             total: rules.iter().map(|r| r.count).sum(),
             rules,
             report_file: report,
-            stages: vec![
-                flatten.clone(),
-                Stage {
-                    name: format!("check ({} layouts in one KLayout run)", jobs.len()),
-                    seconds: run.seconds,
-                },
-            ],
+            stages: report_stages,
             seconds: start.elapsed().as_secs_f64(),
         });
     }

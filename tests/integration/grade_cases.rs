@@ -33,18 +33,26 @@ fn problems(case: &support::Case, grade: &Grade) -> Vec<String> {
 
 #[test]
 fn every_case_grades_as_its_manifest_says() {
-    let mut failures = Vec::new();
+    use rayon::prelude::*;
+    // Every case of every lab in one parallel pool: grading lab by lab left cores idle
+    // while each lab's slowest case finished.
+    let mut jobs = Vec::new();
+    let mut graders = Vec::new();
     for lab in support::case_labs() {
         let dir = support::scratch(&format!("cases_{lab}"));
         let reference = support::reference_gds(&lab, &dir);
-        let cases = support::cases(&lab);
-        let paths: Vec<_> = cases.iter().map(|c| support::stage(&lab, c, &reference, &dir.join("submissions"))).collect();
-        let grader = support::grader(&lab, &dir.join("out"));
-        let grades = grader.grade_all(&paths);
-        for (case, grade) in cases.iter().zip(&grades) {
-            println!("{}", report::table(grade));
-            failures.extend(problems(case, grade).into_iter().map(|p| format!("{lab}/{}: {p}", case.name)));
+        for case in support::cases(&lab) {
+            let path = support::stage(&lab, &case, &reference, &dir.join("submissions"));
+            jobs.push((graders.len(), case, path));
         }
+        graders.push((lab.clone(), support::grader(&lab, &dir.join("out"))));
+    }
+    let grades: Vec<_> = jobs.par_iter().map(|(g, _, path)| graders[*g].1.grade(path)).collect();
+    let mut failures = Vec::new();
+    for ((g, case, _), grade) in jobs.iter().zip(&grades) {
+        println!("{}", report::table(grade));
+        let lab = &graders[*g].0;
+        failures.extend(problems(case, grade).into_iter().map(|p| format!("{lab}/{}: {p}", case.name)));
     }
     assert!(failures.is_empty(), "cases graded unlike their manifest:\n{}", failures.join("\n"));
 }
