@@ -5,6 +5,14 @@
 //! the nets still sharing are ripped up and routed again, until no element is shared.
 //! Fixed shapes, blockages and wires of non-negotiating nets stay hard obstacles.
 //!
+//! A negotiation runs at most two schedules. The first is steep (the present cost grows
+//! by the script's `growth` each round and every shared node learns all of it), settles
+//! small cells in a few rounds, and is kept exactly as it was so the cells it routes keep
+//! their wiring. Where it still shares after [`MAX_ROUNDS`], typically two nets locked
+//! in a two-round swing in a crowded cell, the nets are ripped up and negotiate again
+//! from scratch on a gentle schedule (slower growth, a quarter learned as history),
+//! which lets history, not the present cost, push nets apart.
+//!
 //! The per-net search is the maze router's (same legality, via and minimum-area rules);
 //! only its prices differ while the state negotiates, so the result does not depend on
 //! which net happened to claim a channel first.
@@ -18,10 +26,30 @@ use super::{MazeRouter, Problem, Router};
 /// The negotiated-congestion router; see the module documentation.
 pub struct NegotiatedRouter;
 
-/// Rounds before the nets still sharing space are given up.
+/// Rounds of each schedule before the nets still sharing space are given up.
 const MAX_ROUNDS: usize = 64;
 /// Ceiling of the present-sharing cost, far above any wire's cost and safe from overflow.
 const MAX_PRESENT: u64 = 1 << 40;
+
+/// How sharing is priced round after round.
+#[derive(Clone, Copy)]
+struct Schedule {
+    /// Percent the present cost is multiplied by after each round.
+    growth: u64,
+    /// Percent of the present cost each shared (layer, node) adds to its history a round.
+    learned: u64,
+    /// Whether a via's met1 pad is chosen by sharing (the pad the search priced) where
+    /// both are legal; the steep schedule keeps its original rule (along the met1 wire).
+    pads_by_sharing: bool,
+}
+
+/// The gentle schedule: found on the full-adder skeletons (fa16_1, fa28_1, fa28_2),
+/// where the steep one leaves most net orders sharing; see docs/bench/routers.md.
+const GENTLE: Schedule = Schedule {
+    growth: 120,
+    learned: 25,
+    pads_by_sharing: true,
+};
 
 impl Router for NegotiatedRouter {
     /// One net at the state's current sharing prices (a plain maze route outside a
@@ -38,19 +66,41 @@ impl Router for NegotiatedRouter {
 
 /// Negotiates `nets` (in problem order) into `state`, whose other routed wires stay hard.
 /// Returns the nets that could not be routed even with sharing, or that still shared
-/// space after [`MAX_ROUNDS`] rounds; on success every net is routed and nothing shared.
+/// space after both schedules; on success every net is routed and nothing shared.
 pub(crate) fn negotiate(
     problem: &Problem,
     state: &mut RouteState,
     nets: &[usize],
+) -> Vec<NetFailure> {
+    let steep = Schedule {
+        growth: u64::from(problem.costs.growth),
+        learned: 100,
+        pads_by_sharing: false,
+    };
+    let failures = negotiate_on(problem, state, nets, steep);
+    if failures.is_empty() || failures.iter().any(|f| f.reason != FailReason::Shared) {
+        // Done, or blocked by hard shapes alone: sharing cannot help.
+        return failures;
+    }
+    for &net in nets {
+        state.rip_up(net);
+    }
+    negotiate_on(problem, state, nets, GENTLE)
+}
+
+/// One negotiation of `nets` on `schedule`, starting from whatever of them is routed.
+fn negotiate_on(
+    problem: &Problem,
+    state: &mut RouteState,
+    nets: &[usize],
+    schedule: Schedule,
 ) -> Vec<NetFailure> {
     let mut soft = vec![false; problem.nets.len()];
     for &n in nets {
         soft[n] = true;
     }
     let share = u64::from(problem.costs.share);
-    let growth = u64::from(problem.costs.growth);
-    state.start_negotiation(soft, share);
+    state.start_negotiation(soft, share, schedule.pads_by_sharing);
     let mut todo: Vec<usize> = nets.to_vec();
     let mut failures = Vec::new();
     for round in 1..=MAX_ROUNDS {
@@ -94,11 +144,11 @@ pub(crate) fn negotiate(
         let congestion = state.congestion_mut().expect("negotiation started above");
         // History grows with the present cost, so it keeps up with it as a tie-breaker
         // between places to share and pushes nets that are merely in the way to move.
-        let learned = congestion.present;
+        let learned = congestion.present * schedule.learned / 100;
         for slot in slots {
             congestion.history[slot] += learned;
         }
-        congestion.present = (congestion.present * growth / 100).clamp(1, MAX_PRESENT);
+        congestion.present = (congestion.present * schedule.growth / 100).clamp(1, MAX_PRESENT);
     }
     state.end_negotiation();
     failures

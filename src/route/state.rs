@@ -80,6 +80,8 @@ pub(crate) struct Congestion {
     /// answer holds for the whole negotiation (most of the search time went to asking
     /// the same spacing questions again every round).
     hard: RefCell<Vec<Option<HardAnswers>>>,
+    /// Whether a via's met1 pad is the less shared one where both are legal.
+    pads_by_sharing: bool,
     /// Only the negotiating nets' wires, which are what sharing is counted against.
     soft_index: SpacingIndex,
     /// The same as bit sets per wire element, for the search (none beyond
@@ -246,8 +248,8 @@ impl RouteState {
     }
 
     /// Starts a negotiation among the nets marked in `soft`, at `present` per shared
-    /// element.
-    pub(crate) fn start_negotiation(&mut self, soft: Vec<bool>, present: u64) {
+    /// element; `pads_by_sharing` as in [`Congestion`].
+    pub(crate) fn start_negotiation(&mut self, soft: Vec<bool>, present: u64, pads_by_sharing: bool) {
         let nodes = self.grid.nx() * self.grid.ny();
         let nets = soft.len();
         self.congestion = Some(Congestion {
@@ -255,6 +257,7 @@ impl RouteState {
             present,
             history: vec![0; 2 * nodes],
             hard: RefCell::new((0..nets).map(|_| None).collect()),
+            pads_by_sharing,
             soft_index: SpacingIndex::new(&self.grid, &self.rules),
             near: None,
         });
@@ -389,7 +392,6 @@ impl RouteState {
     /// allows one).
     pub(crate) fn via_sharing(&self, at: At, net: usize) -> usize {
         let choice = self.via_pads(at, net);
-        let shapes = |along_x| self.grid.via_shapes(&self.rules, at, along_x, net);
         [(true, choice.along_x), (false, choice.along_y)]
             .into_iter()
             .filter(|&(_, legal)| legal)
@@ -397,12 +399,16 @@ impl RouteState {
                 if let Some(near) = self.congestion.as_ref().and_then(|c| c.near.as_ref()) {
                     return near.near_via(at, along_x, net) as usize;
                 }
-                let drawn: Vec<(ShapeLayer, Rect)> =
-                    shapes(along_x).iter().map(|s| (s.layer, s.rect)).collect();
-                self.sharing_all(&drawn, net)
+                self.sharing_all(&self.via_shape_list(at, along_x, net), net)
             })
             .min()
             .unwrap_or(0)
+    }
+
+    /// The layers and rectangles a via of `net` at `at` draws.
+    fn via_shape_list(&self, at: At, along_x: bool, net: usize) -> Vec<(ShapeLayer, Rect)> {
+        let shapes = self.grid.via_shapes(&self.rules, at, along_x, net);
+        shapes.iter().map(|s| (s.layer, s.rect)).collect()
     }
 
     fn clear(&self, s: &Shape, net: usize) -> bool {
@@ -525,11 +531,25 @@ impl RouteState {
         };
         let choice = self.via_pads(at, net);
         let prefer_x = met1_here(true) || !met1_here(false);
-        let pad_along_x = if prefer_x {
+        let mut pad_along_x = if prefer_x {
             choice.along_x
         } else {
             !choice.along_y
         };
+        let priced = self.congestion.as_ref().filter(|c| c.pads_by_sharing);
+        if let Some(c) = priced.filter(|_| choice.along_x && choice.along_y) {
+            // The search priced the via with its less shared pad (`via_sharing`): draw
+            // that one, or the net may share where it paid for no sharing and never
+            // negotiate its way out.
+            let shared = |along_x| match &c.near {
+                Some(near) => near.near_via(at, along_x, net) as usize,
+                None => self.sharing_all(&self.via_shape_list(at, along_x, net), net),
+            };
+            let (x, y) = (shared(true), shared(false));
+            if x != y {
+                pad_along_x = x < y;
+            }
+        }
         Via { at, pad_along_x }
     }
 
