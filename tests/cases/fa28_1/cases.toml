@@ -21,12 +21,12 @@ fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.50 x 0.17 um met1 island 0.10 um above the met1 wire at y 1.80-1.94: met1 spacing
-# (m1.2 is 0.14 um).
+# A 0.50 x 0.17 um met1 island 0.10 um above the met1 wire at y 1.63-1.77 (x 4.29-5.63):
+# met1 spacing (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [1.70, 2.04, 2.20, 2.21] }]
+edits = [{ op = "add", layer = [68, 20], box = [4.90, 1.87, 5.40, 2.04] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }

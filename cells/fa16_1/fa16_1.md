@@ -14,9 +14,9 @@ Hybrid full adder, SUM = A xor B xor CIN, COUT = majority(A, B, CIN). 18 devices
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01712 | 0.01684 |
-| B | input | 0.01527 | 0.01476 |
-| CIN | input | 0.00754 | 0.00772 |
+| A | input | 0.01746 | 0.01718 |
+| B | input | 0.01469 | 0.01419 |
+| CIN | input | 0.00776 | 0.00794 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
@@ -25,18 +25,18 @@ Leakage (average over input states): 0.0423 nW at tt_027C_1v80, 0.1349 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.281 / 0.498 | 0.228 / 0.244 | 0.0168 / 0.0317 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.464 / 0.736 | 0.278 / 0.350 | 0.0130 / 0.0251 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.293 / 0.475 | 0.187 / 0.126 | 0.0148 / 0.0336 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.469 / 0.698 | 0.272 / 0.190 | 0.0112 / 0.0266 | - | - | - |
-| CIN->COUT | tt_027C_1v80 | 0.094 / 0.089 | 0.239 / 0.111 | -0.0243 / 0.0016 | - | - | - |
-| CIN->COUT | ss_125C_1v60 | 0.137 / 0.119 | 0.310 / 0.146 | -0.0193 / 0.0018 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.700 / 0.420 | 0.533 / 0.169 | 0.0605 / 0.0253 | - | - | - |
-| A->SUM | ss_125C_1v60 | 1.028 / 0.625 | 0.785 / 0.325 | 0.0479 / 0.0197 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.676 / 0.397 | 0.533 / 0.168 | 0.0631 / 0.0284 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.989 / 0.587 | 0.785 / 0.324 | 0.0499 / 0.0219 | - | - | - |
-| CIN->SUM | tt_027C_1v80 | 0.278 / 0.134 | 0.288 / 0.116 | 0.0316 / -0.0073 | - | - | - |
-| CIN->SUM | ss_125C_1v60 | 0.378 / 0.205 | 0.408 / 0.199 | 0.0255 / -0.0055 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.284 / 0.499 | 0.228 / 0.247 | 0.0167 / 0.0323 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.469 / 0.738 | 0.278 / 0.354 | 0.0129 / 0.0256 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.294 / 0.475 | 0.188 / 0.126 | 0.0152 / 0.0337 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.471 / 0.697 | 0.273 / 0.191 | 0.0114 / 0.0267 | - | - | - |
+| CIN->COUT | tt_027C_1v80 | 0.094 / 0.090 | 0.239 / 0.111 | -0.0249 / 0.0019 | - | - | - |
+| CIN->COUT | ss_125C_1v60 | 0.137 / 0.120 | 0.310 / 0.146 | -0.0197 / 0.0020 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.701 / 0.422 | 0.534 / 0.171 | 0.0611 / 0.0257 | - | - | - |
+| A->SUM | ss_125C_1v60 | 1.031 / 0.629 | 0.787 / 0.328 | 0.0483 / 0.0203 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.676 / 0.398 | 0.534 / 0.169 | 0.0632 / 0.0282 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.989 / 0.590 | 0.787 / 0.328 | 0.0500 / 0.0218 | - | - | - |
+| CIN->SUM | tt_027C_1v80 | 0.277 / 0.134 | 0.286 / 0.115 | 0.0319 / -0.0073 | - | - | - |
+| CIN->SUM | ss_125C_1v60 | 0.377 / 0.204 | 0.406 / 0.197 | 0.0258 / -0.0056 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -44,42 +44,42 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.107 / 0.498 | 0.228 / 0.126 |
-| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.143 / 0.736 | 0.278 / 0.191 |
-| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.281 / 0.218 | 0.186 / 0.244 |
-| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.464 / 0.317 | 0.264 / 0.350 |
-| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.293 / 0.475 | 0.187 / 0.126 |
-| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.429 / 0.698 | 0.272 / 0.190 |
-| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.282 / 0.262 | 0.186 / 0.093 |
-| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.469 / 0.384 | 0.264 / 0.149 |
-| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.094 / 0.089 | 0.239 / 0.111 |
-| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.137 / 0.119 | 0.310 / 0.146 |
-| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.094 / 0.089 | 0.239 / 0.111 |
-| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.137 / 0.119 | 0.310 / 0.146 |
-| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.443 / 0.420 | 0.289 / 0.125 |
-| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.640 / 0.625 | 0.410 / 0.191 |
-| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.700 / 0.239 | 0.533 / 0.133 |
-| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 1.028 / 0.373 | 0.785 / 0.224 |
-| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.427 / 0.251 | 0.288 / 0.169 |
-| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.608 / 0.468 | 0.409 / 0.325 |
-| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.194 / 0.235 | 0.297 / 0.132 |
-| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.332 / 0.360 | 0.430 / 0.221 |
-| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.423 / 0.397 | 0.288 / 0.125 |
-| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.609 / 0.587 | 0.409 / 0.191 |
-| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.676 / 0.232 | 0.533 / 0.131 |
-| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.989 / 0.362 | 0.785 / 0.220 |
-| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.447 / 0.253 | 0.289 / 0.168 |
-| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.638 / 0.474 | 0.410 / 0.324 |
-| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.193 / 0.244 | 0.295 / 0.137 |
-| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.335 / 0.374 | 0.432 / 0.227 |
-| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.084 / 0.085 | 0.229 / 0.105 |
-| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.118 / 0.112 | 0.286 / 0.134 |
-| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.278 / 0.134 | 0.288 / 0.116 |
-| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.378 / 0.205 | 0.408 / 0.199 |
-| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.278 / 0.134 | 0.288 / 0.116 |
-| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.378 / 0.205 | 0.408 / 0.199 |
-| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.080 / 0.087 | 0.226 / 0.107 |
-| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.113 / 0.115 | 0.282 / 0.138 |
+| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.107 / 0.499 | 0.228 / 0.126 |
+| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.143 / 0.738 | 0.278 / 0.192 |
+| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.284 / 0.220 | 0.187 / 0.247 |
+| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.469 / 0.321 | 0.265 / 0.354 |
+| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.294 / 0.475 | 0.188 / 0.126 |
+| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.430 / 0.697 | 0.273 / 0.191 |
+| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.283 / 0.263 | 0.187 / 0.094 |
+| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.471 / 0.387 | 0.265 / 0.150 |
+| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.094 / 0.090 | 0.239 / 0.111 |
+| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.137 / 0.120 | 0.310 / 0.146 |
+| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.094 / 0.090 | 0.239 / 0.111 |
+| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.137 / 0.120 | 0.310 / 0.146 |
+| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.444 / 0.422 | 0.287 / 0.125 |
+| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.642 / 0.629 | 0.407 / 0.191 |
+| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.701 / 0.239 | 0.534 / 0.133 |
+| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 1.031 / 0.373 | 0.787 / 0.223 |
+| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.428 / 0.253 | 0.287 / 0.171 |
+| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.610 / 0.473 | 0.407 / 0.328 |
+| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.195 / 0.235 | 0.298 / 0.131 |
+| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.334 / 0.360 | 0.433 / 0.220 |
+| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.425 / 0.398 | 0.287 / 0.125 |
+| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.612 / 0.590 | 0.407 / 0.191 |
+| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.676 / 0.233 | 0.534 / 0.131 |
+| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.989 / 0.363 | 0.787 / 0.220 |
+| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.448 / 0.253 | 0.287 / 0.169 |
+| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.639 / 0.474 | 0.407 / 0.328 |
+| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.193 / 0.243 | 0.294 / 0.137 |
+| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.334 / 0.373 | 0.431 / 0.226 |
+| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.083 / 0.085 | 0.228 / 0.105 |
+| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.117 / 0.111 | 0.285 / 0.133 |
+| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.277 / 0.134 | 0.286 / 0.115 |
+| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.377 / 0.204 | 0.406 / 0.197 |
+| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.277 / 0.134 | 0.286 / 0.115 |
+| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.377 / 0.204 | 0.406 / 0.197 |
+| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.079 / 0.087 | 0.225 / 0.107 |
+| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.113 / 0.114 | 0.281 / 0.138 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B&!CIN`, negative_unate when `!B&CIN`, negative_unate when `B&!CIN`, positive_unate when `B&CIN`: by the function `SUM = (!A&!B&CIN)|(!A&B&!CIN)|(A&!B&!CIN)|(A&B&CIN)`, with `!B&!CIN` a rising A takes SUM from 0 to 1, and with `!B&CIN` a rising A takes SUM from 1 to 0, and with `B&!CIN` a rising A takes SUM from 1 to 0, and with `B&CIN` a rising A takes SUM from 0 to 1. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

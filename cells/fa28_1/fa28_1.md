@@ -14,9 +14,9 @@ Mirror full adder, SUM = A xor B xor CIN, COUT = majority(A, B, CIN).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00855 | 0.00843 |
-| B | input | 0.00797 | 0.00787 |
-| CIN | input | 0.00589 | 0.00582 |
+| A | input | 0.00849 | 0.00839 |
+| B | input | 0.00811 | 0.00802 |
+| CIN | input | 0.00595 | 0.00588 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
@@ -25,18 +25,18 @@ Leakage (average over input states): 0.0411 nW at tt_027C_1v80, 0.1151 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.272 / 0.426 | 0.147 / 0.095 | 0.0337 / 0.0309 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.441 / 0.641 | 0.233 / 0.149 | 0.0273 / 0.0250 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.271 / 0.410 | 0.147 / 0.096 | 0.0364 / 0.0287 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.433 / 0.614 | 0.233 / 0.154 | 0.0295 / 0.0231 | - | - | - |
-| CIN->COUT | tt_027C_1v80 | 0.264 / 0.383 | 0.146 / 0.099 | 0.0388 / 0.0258 | - | - | - |
-| CIN->COUT | ss_125C_1v60 | 0.422 / 0.573 | 0.232 / 0.160 | 0.0313 / 0.0210 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.625 / 0.473 | 0.183 / 0.111 | 0.0601 / 0.0125 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.926 / 0.709 | 0.259 / 0.170 | 0.0479 / 0.0102 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.606 / 0.469 | 0.183 / 0.112 | 0.0578 / 0.0101 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.895 / 0.698 | 0.260 / 0.170 | 0.0461 / 0.0082 | - | - | - |
-| CIN->SUM | tt_027C_1v80 | 0.582 / 0.437 | 0.183 / 0.111 | 0.0550 / 0.0094 | - | - | - |
-| CIN->SUM | ss_125C_1v60 | 0.859 / 0.670 | 0.260 / 0.170 | 0.0439 / 0.0081 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.270 / 0.421 | 0.144 / 0.094 | 0.0329 / 0.0311 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.437 / 0.633 | 0.228 / 0.146 | 0.0267 / 0.0252 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.272 / 0.411 | 0.144 / 0.095 | 0.0341 / 0.0302 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.435 / 0.615 | 0.228 / 0.152 | 0.0276 / 0.0244 | - | - | - |
+| CIN->COUT | tt_027C_1v80 | 0.266 / 0.387 | 0.144 / 0.098 | 0.0378 / 0.0265 | - | - | - |
+| CIN->COUT | ss_125C_1v60 | 0.424 / 0.578 | 0.228 / 0.159 | 0.0306 / 0.0215 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.620 / 0.480 | 0.182 / 0.112 | 0.0604 / 0.0126 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.919 / 0.721 | 0.259 / 0.171 | 0.0481 / 0.0103 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.607 / 0.466 | 0.183 / 0.113 | 0.0595 / 0.0119 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.897 / 0.692 | 0.260 / 0.172 | 0.0474 / 0.0096 | - | - | - |
+| CIN->SUM | tt_027C_1v80 | 0.585 / 0.440 | 0.183 / 0.112 | 0.0557 / 0.0085 | - | - | - |
+| CIN->SUM | ss_125C_1v60 | 0.864 / 0.669 | 0.259 / 0.171 | 0.0445 / 0.0073 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -44,42 +44,42 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.272 / 0.426 | 0.146 / 0.095 |
-| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.441 / 0.641 | 0.231 / 0.149 |
-| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.271 / 0.421 | 0.147 / 0.093 |
-| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.440 / 0.631 | 0.233 / 0.146 |
-| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.265 / 0.410 | 0.146 / 0.096 |
-| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.428 / 0.614 | 0.231 / 0.149 |
-| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.271 / 0.374 | 0.147 / 0.096 |
-| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.433 / 0.566 | 0.233 / 0.154 |
-| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.264 / 0.383 | 0.146 / 0.093 |
-| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.422 / 0.573 | 0.232 / 0.146 |
-| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.264 / 0.358 | 0.146 / 0.099 |
-| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.421 / 0.545 | 0.231 / 0.160 |
-| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.260 / 0.473 | 0.180 / 0.111 |
-| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.388 / 0.709 | 0.254 / 0.170 |
-| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.625 / 0.418 | 0.182 / 0.090 |
-| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.926 / 0.656 | 0.257 / 0.140 |
-| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.621 / 0.398 | 0.181 / 0.101 |
-| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.920 / 0.634 | 0.254 / 0.158 |
-| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.289 / 0.364 | 0.183 / 0.092 |
-| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.454 / 0.531 | 0.259 / 0.142 |
-| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.257 / 0.469 | 0.180 / 0.112 |
-| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.385 / 0.698 | 0.252 / 0.170 |
-| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.606 / 0.434 | 0.182 / 0.092 |
-| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.895 / 0.677 | 0.257 / 0.142 |
-| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.586 / 0.396 | 0.182 / 0.100 |
-| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.874 / 0.625 | 0.256 / 0.156 |
-| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.290 / 0.340 | 0.183 / 0.091 |
-| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.449 / 0.499 | 0.260 / 0.140 |
-| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.255 / 0.437 | 0.180 / 0.111 |
-| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.382 / 0.655 | 0.254 / 0.170 |
-| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.582 / 0.433 | 0.181 / 0.092 |
-| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.859 / 0.670 | 0.254 / 0.142 |
-| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.571 / 0.407 | 0.182 / 0.090 |
-| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.854 / 0.634 | 0.256 / 0.140 |
-| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.290 / 0.312 | 0.183 / 0.098 |
-| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.443 / 0.464 | 0.260 / 0.153 |
+| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.270 / 0.421 | 0.143 / 0.094 |
+| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.437 / 0.633 | 0.226 / 0.146 |
+| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.268 / 0.416 | 0.144 / 0.092 |
+| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.435 / 0.623 | 0.228 / 0.144 |
+| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.265 / 0.411 | 0.144 / 0.094 |
+| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.428 / 0.615 | 0.228 / 0.146 |
+| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.272 / 0.379 | 0.144 / 0.095 |
+| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.435 / 0.573 | 0.228 / 0.152 |
+| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.265 / 0.387 | 0.144 / 0.092 |
+| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.424 / 0.578 | 0.228 / 0.144 |
+| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.266 / 0.362 | 0.143 / 0.098 |
+| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.424 / 0.551 | 0.226 / 0.159 |
+| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.263 / 0.480 | 0.180 / 0.112 |
+| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.393 / 0.721 | 0.254 / 0.171 |
+| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.620 / 0.413 | 0.181 / 0.091 |
+| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.919 / 0.649 | 0.257 / 0.141 |
+| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.616 / 0.393 | 0.180 / 0.102 |
+| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.911 / 0.626 | 0.254 / 0.159 |
+| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.292 / 0.369 | 0.182 / 0.093 |
+| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.460 / 0.539 | 0.259 / 0.143 |
+| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.257 / 0.466 | 0.179 / 0.113 |
+| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.384 / 0.692 | 0.252 / 0.172 |
+| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.607 / 0.432 | 0.181 / 0.093 |
+| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.897 / 0.675 | 0.256 / 0.143 |
+| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.591 / 0.395 | 0.181 / 0.101 |
+| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.881 / 0.624 | 0.256 / 0.157 |
+| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.293 / 0.344 | 0.183 / 0.091 |
+| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.454 / 0.505 | 0.260 / 0.141 |
+| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.256 / 0.440 | 0.180 / 0.112 |
+| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.384 / 0.660 | 0.253 / 0.171 |
+| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.585 / 0.432 | 0.180 / 0.093 |
+| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.864 / 0.669 | 0.254 / 0.143 |
+| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.575 / 0.406 | 0.181 / 0.091 |
+| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.860 / 0.633 | 0.256 / 0.141 |
+| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.291 / 0.313 | 0.183 / 0.099 |
+| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.445 / 0.465 | 0.259 / 0.153 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B&!CIN`, negative_unate when `!B&CIN`, negative_unate when `B&!CIN`, positive_unate when `B&CIN`: by the function `SUM = (!A&!B&CIN)|(!A&B&!CIN)|(A&!B&!CIN)|(A&B&CIN)`, with `!B&!CIN` a rising A takes SUM from 0 to 1, and with `!B&CIN` a rising A takes SUM from 1 to 0, and with `B&!CIN` a rising A takes SUM from 1 to 0, and with `B&CIN` a rising A takes SUM from 0 to 1. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

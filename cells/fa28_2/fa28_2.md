@@ -14,9 +14,9 @@ Mirror full adder, SUM = A xor B xor CIN, COUT = majority(A, B, CIN).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00868 | 0.00856 |
-| B | input | 0.00796 | 0.00787 |
-| CIN | input | 0.00590 | 0.00583 |
+| A | input | 0.00841 | 0.00830 |
+| B | input | 0.00794 | 0.00785 |
+| CIN | input | 0.00599 | 0.00592 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
@@ -25,18 +25,18 @@ Leakage (average over input states): 0.0443 nW at tt_027C_1v80, 0.1253 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.248 / 0.444 | 0.104 / 0.092 | 0.0399 / 0.0375 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.387 / 0.658 | 0.152 / 0.135 | 0.0322 / 0.0303 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.248 / 0.427 | 0.105 / 0.093 | 0.0426 / 0.0346 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.380 / 0.629 | 0.155 / 0.140 | 0.0343 / 0.0279 | - | - | - |
-| CIN->COUT | tt_027C_1v80 | 0.243 / 0.409 | 0.105 / 0.095 | 0.0453 / 0.0321 | - | - | - |
-| CIN->COUT | ss_125C_1v60 | 0.371 / 0.602 | 0.155 / 0.145 | 0.0363 / 0.0260 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.627 / 0.510 | 0.107 / 0.098 | 0.0670 / 0.0176 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.937 / 0.765 | 0.159 / 0.145 | 0.0535 / 0.0142 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.607 / 0.503 | 0.107 / 0.099 | 0.0641 / 0.0152 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.903 / 0.749 | 0.159 / 0.146 | 0.0511 / 0.0121 | - | - | - |
-| CIN->SUM | tt_027C_1v80 | 0.591 / 0.469 | 0.107 / 0.098 | 0.0616 / 0.0158 | - | - | - |
-| CIN->SUM | ss_125C_1v60 | 0.882 / 0.712 | 0.159 / 0.145 | 0.0492 / 0.0131 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.240 / 0.427 | 0.103 / 0.089 | 0.0379 / 0.0366 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.373 / 0.631 | 0.150 / 0.131 | 0.0306 / 0.0295 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.242 / 0.420 | 0.104 / 0.090 | 0.0405 / 0.0352 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.371 / 0.618 | 0.153 / 0.135 | 0.0327 / 0.0284 | - | - | - |
+| CIN->COUT | tt_027C_1v80 | 0.235 / 0.388 | 0.104 / 0.092 | 0.0424 / 0.0324 | - | - | - |
+| CIN->COUT | ss_125C_1v60 | 0.358 / 0.569 | 0.154 / 0.141 | 0.0340 / 0.0262 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.606 / 0.498 | 0.106 / 0.096 | 0.0660 / 0.0165 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.905 / 0.745 | 0.156 / 0.141 | 0.0527 / 0.0133 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.597 / 0.491 | 0.106 / 0.096 | 0.0646 / 0.0142 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.888 / 0.729 | 0.156 / 0.142 | 0.0515 / 0.0113 | - | - | - |
+| CIN->SUM | tt_027C_1v80 | 0.567 / 0.462 | 0.106 / 0.096 | 0.0618 / 0.0129 | - | - | - |
+| CIN->SUM | ss_125C_1v60 | 0.844 / 0.697 | 0.156 / 0.141 | 0.0493 / 0.0108 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -44,42 +44,42 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.248 / 0.444 | 0.103 / 0.092 |
-| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.387 / 0.658 | 0.151 / 0.135 |
-| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.248 / 0.443 | 0.104 / 0.090 |
-| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.387 / 0.654 | 0.152 / 0.133 |
-| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.240 / 0.427 | 0.105 / 0.092 |
-| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.371 / 0.629 | 0.155 / 0.135 |
-| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.248 / 0.395 | 0.104 / 0.092 |
-| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.380 / 0.586 | 0.152 / 0.140 |
-| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.242 / 0.409 | 0.105 / 0.090 |
-| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.369 / 0.602 | 0.155 / 0.133 |
-| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.243 / 0.383 | 0.103 / 0.095 |
-| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.371 / 0.570 | 0.151 / 0.145 |
-| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.220 / 0.510 | 0.101 / 0.098 |
-| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.336 / 0.765 | 0.146 / 0.145 |
-| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.626 / 0.442 | 0.106 / 0.075 |
-| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.936 / 0.695 | 0.155 / 0.112 |
-| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.627 / 0.418 | 0.103 / 0.081 |
-| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.936 / 0.665 | 0.149 / 0.126 |
-| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.257 / 0.382 | 0.107 / 0.076 |
-| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.416 / 0.558 | 0.159 / 0.114 |
-| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.217 / 0.503 | 0.100 / 0.099 |
-| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.334 / 0.749 | 0.145 / 0.146 |
-| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.607 / 0.457 | 0.106 / 0.076 |
-| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.903 / 0.714 | 0.155 / 0.114 |
-| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.592 / 0.417 | 0.104 / 0.080 |
-| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.891 / 0.657 | 0.151 / 0.124 |
-| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.256 / 0.357 | 0.107 / 0.075 |
-| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.408 / 0.523 | 0.159 / 0.112 |
-| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.213 / 0.469 | 0.102 / 0.098 |
-| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.326 / 0.701 | 0.149 / 0.145 |
-| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.591 / 0.459 | 0.103 / 0.077 |
-| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.882 / 0.712 | 0.149 / 0.114 |
-| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.582 / 0.434 | 0.104 / 0.075 |
-| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.878 / 0.676 | 0.151 / 0.112 |
-| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.255 / 0.323 | 0.107 / 0.078 |
-| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.402 / 0.478 | 0.159 / 0.120 |
+| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.240 / 0.427 | 0.102 / 0.089 |
+| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.373 / 0.631 | 0.150 / 0.131 |
+| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.238 / 0.420 | 0.103 / 0.087 |
+| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.370 / 0.618 | 0.150 / 0.129 |
+| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.236 / 0.420 | 0.104 / 0.089 |
+| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.364 / 0.618 | 0.153 / 0.131 |
+| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.242 / 0.383 | 0.103 / 0.089 |
+| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.371 / 0.567 | 0.150 / 0.135 |
+| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.234 / 0.388 | 0.104 / 0.087 |
+| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.356 / 0.569 | 0.154 / 0.129 |
+| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.235 / 0.362 | 0.102 / 0.092 |
+| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.358 / 0.538 | 0.150 / 0.141 |
+| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.217 / 0.498 | 0.100 / 0.096 |
+| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.332 / 0.745 | 0.145 / 0.141 |
+| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.606 / 0.435 | 0.104 / 0.073 |
+| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.905 / 0.681 | 0.153 / 0.109 |
+| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.600 / 0.408 | 0.101 / 0.079 |
+| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.895 / 0.647 | 0.147 / 0.123 |
+| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.252 / 0.375 | 0.106 / 0.074 |
+| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.408 / 0.546 | 0.156 / 0.111 |
+| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.213 / 0.491 | 0.099 / 0.096 |
+| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.327 / 0.729 | 0.143 / 0.142 |
+| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.597 / 0.453 | 0.104 / 0.075 |
+| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.888 / 0.707 | 0.152 / 0.111 |
+| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.576 / 0.411 | 0.102 / 0.078 |
+| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.866 / 0.647 | 0.148 / 0.121 |
+| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.253 / 0.352 | 0.106 / 0.073 |
+| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.403 / 0.515 | 0.156 / 0.109 |
+| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.212 / 0.462 | 0.101 / 0.096 |
+| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.325 / 0.690 | 0.147 / 0.141 |
+| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.567 / 0.450 | 0.102 / 0.075 |
+| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.844 / 0.697 | 0.147 / 0.111 |
+| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.557 / 0.426 | 0.103 / 0.073 |
+| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.840 / 0.662 | 0.149 / 0.109 |
+| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.254 / 0.323 | 0.106 / 0.076 |
+| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.400 / 0.477 | 0.156 / 0.117 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B&!CIN`, negative_unate when `!B&CIN`, negative_unate when `B&!CIN`, positive_unate when `B&CIN`: by the function `SUM = (!A&!B&CIN)|(!A&B&!CIN)|(A&!B&!CIN)|(A&B&CIN)`, with `!B&!CIN` a rising A takes SUM from 0 to 1, and with `!B&CIN` a rising A takes SUM from 1 to 0, and with `B&!CIN` a rising A takes SUM from 1 to 0, and with `B&CIN` a rising A takes SUM from 0 to 1. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 
