@@ -233,7 +233,12 @@ um, as the script writes them.
 
 **Routers.** `negotiated` (the default of every lab cell) routes every net, lets nets
 share space at a price, and rips up and re-routes the nets that still share until none
-does (PathFinder). The result hardly depends on `order`. `maze` (Lee/A*) routes the nets
+does (PathFinder). Where nets still share after 64 rounds (crowded cells such as the full
+adders, where two nets can swing between the same two spots for ever) they are ripped up
+and negotiate once more from scratch on a gentler, fixed schedule: the price grows by 20 %
+a round and a shared spot learns a quarter of it as history, so history rather than the
+price pushes nets apart. `order` only decides which net is routed first within a round:
+it can change the wiring, but rarely whether the cell routes. `maze` (Lee/A*) routes the nets
 one after another in `order`; a net blocked by earlier wires rips them up a few times, so
 the order decides whether the cell routes. `track` puts each net on one horizontal track
 with vertical drops. The independent legality checker verifies every router's result
@@ -247,8 +252,8 @@ before it is drawn.
 | `bend` | 100 | per change of direction |
 | `via` | 1000 | per li1-met1 via |
 | `met1` | 1 | extra per nm of wire on met1 (0: met1 costs the same as li1) |
-| `share` | 1000 | negotiated router only: price per other net sharing an element in the first round; each round an element stays shared, its history cost grows by the price of that round. `cost` line only |
-| `growth` | 150 | negotiated router only: the sharing price grows by this percent each round (above 100). `cost` line only |
+| `share` | 1000 | negotiated router only: price per other net sharing an element in the first round (of either negotiation); each round an element stays shared, its history cost grows by the price of that round (a quarter of it in the second, gentler negotiation). `cost` line only |
+| `growth` | 150 | negotiated router only: the sharing price grows by this percent each round of the first negotiation (above 100; the second always grows by 20 %). `cost` line only |
 
 What each knob does to the five lab reference cells (`cargo bench --bench route_knobs`:
 every cell routed with its own script, then with one knob of its `cost` line changed;

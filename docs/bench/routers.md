@@ -87,7 +87,8 @@ the mean time per order against the maze router's in the same run.
 
 Reading the numbers:
 
-- The negotiated router routes 100 % of the orders of every lab skeleton. The maze router
+- The negotiated router routed 100 % of the orders of every lab skeleton then (today's
+  numbers, with the full adders, are in "Convergence on the full adders" below). The maze router
   routes 1.2 % of mux2i_1's orders and 82.6 % of xnx2_1's; the track router (one trunk
   per net) routes none of the multi-terminal cells.
 - Routing every order costs little wire: the negotiated router's mean wirelength over all
@@ -143,7 +144,8 @@ Mean time per order falls 1.8-2.8x; the worst mux2i_1 order falls 4.9x but, at t
 load, is still 1.1 s: "each order < 1 s" is met for cplsum_1, tgmaj_1 and xnx2_1, not
 quite for mux2i_1 under load. What is left is the wave itself and the number of
 searches: mux2i_1's slowest orders run six script passes (pin-landing retries), two of
-them 64 negotiation rounds that end still sharing.
+them 64 negotiation rounds that end still sharing. (Part d below: the slowest mux2i_1
+order of every 7th now takes 0.23 s at two threads.)
 
 ## M2 lab skeletons (issue 11, part b)
 
@@ -173,7 +175,7 @@ of 150 random orders per lab (used for the identical-results check) gave 52/150 
 fa28_1 and 54/150 on fa28_2, and 150/150 on every other lab skeleton.
 
 - ha_1 and xnx8_1 reach the goal: every order routes.
-- fa28_1 and fa28_2 do not: about a third of the orders route. The failures end with
+- fa28_1 and fa28_2 did not (before part d below, which routes all of them): about a third of the orders route. The failures end with
   nets still sharing after 64 rounds in every one of the 16 script passes (hence the
   ~3.4 s). Rerouting every negotiating net each round (classic PathFinder) instead of
   only the sharing ones was tried on 40 orders of fa28_1 and did worse (12/40 against
@@ -190,3 +192,105 @@ or4b_4, 16.4 um2 XOR), abutment screen 0 of 1772 junctions failing.
 reference passes every check and each planted fault still fails as its manifest says
 (the met1-spacing island's neighbour, the wire at y 0.95-1.09 um, is where the case
 expects it).
+
+## Convergence on the full adders (issue 11, part d)
+
+**Why it failed.** Instrumented runs of the sampled fa28_1 orders (every round: present
+cost, nets still sharing, the shapes they share) showed three causes:
+
+- The schedule. With the present cost x1.5 a round and every shared (layer, node)
+  learning all of it as history, the price hit its 2^40 ceiling by round 53, and each
+  node ever shared was about as dear as a node shared now. The set of sharing nets did
+  not shrink: 5 to 10 of the 13 nets still shared after 64 rounds, the pairs changing
+  every round (the nets hop between old conflict sites). With a slower price (x1.1) and a
+  small constant history (500 a round), 96 of 100 fa28_1 orders (94 fa28_2) routed; the
+  one traced of the rest ended with two pairs sharing the same spots for its last 40
+  rounds.
+- A drawing mismatch. The search prices a via at its less shared met1 pad, but the pad
+  was then drawn along the met1 wire, which could share where the net had paid for no
+  sharing; such a net never learns to move. Drawing the pad the search priced raised
+  that 96 / 94 to 99 / 100.
+- Two-round swings. On fa16_1 the last conflicts alternate (CIN shares with SUM one
+  round, with HN the next). A constant history cannot break that: a third place that
+  shares with two nets never wins while the price grows faster than history. Learning a
+  quarter of the price a round (price x1.2) took fa16_1 from 68 to 93 of 100.
+
+Neither pin-landing reservations nor non-negotiating wires were the cause: every failed
+pass ended in "still shares", and the nets stuck were all negotiating.
+
+**The fix** (`src/route/negotiate.rs`, `src/route/state.rs`). The steep negotiation is
+kept exactly as it was. Where it still shares after 64 rounds, the nets are ripped up
+and negotiate again from scratch on a gentle schedule (price x1.2 a round, a quarter of
+it learned), drawing each via with the pad the search priced. So every cell that routed
+before routes the same way: rebuilt with the new code, every reference cell's `.mag`
+is byte-identical except fa16_1, fa28_1 and fa28_2, whose steep negotiation never
+settled (they used to route only on the 10th to 15th pin-landing pass). Those three
+were re-routed and signed off (`gatelabs signoff`: Magic 0 and kit deck 0 between taps
+and in the abutment array, LVS "Circuits match uniquely", unique against the kit,
+abutment screen 0 of 1772 junctions), re-characterized (`--all-corners`, 9 of 9 jobs
+each) and pass `GRADE_CASES_LABS=fa28_1,fa28_2,fa16_1 cargo test --release --test
+grade_cases` (the m1_spacing islands of fa28_1 and fa16_1 moved next to their new met1
+wires). `order` still decides which net goes first within a round; the first routing
+was not made order-independent, since the schedule alone made the orders converge.
+
+Tried and not kept (fa28_1 / fa28_2, 100 orders each, or fa16_1 50 orders): ripping up
+every net near a shared shape (within 200 or 500 nm) as well, no better than the sharing
+nets alone; rerouting every net each round, 100 / 100 but twice as slow, and 38/50 on
+fa16_1 against 34/50 (the quarter-learned history: 45 to 47 of 50); rerouting every
+net when the same nets shared two, four or eight rounds running, no gain on fa16_1 (70,
+70, 68 of 100 against 68); capping the price at 20 000, 43 of 50 on fa16_1.
+
+**Before and after**, same bench and samples, old binary then new one back to back,
+`RAYON_NUM_THREADS=2 taskset -c 2-7` (six cores, shared with a characterization run on
+two threads): the full adders every 50th of their 5000 random orders (peers every 10th
+of those), the others every 7th of all their orders (peers every 13th).
+
+| lab | orders | legal before | legal after | mean um before | mean um after | mean ms before | mean ms after | worst ms before | worst ms after |
+|---|---|---|---|---|---|---|---|---|---|
+| fa16_1 | 100 | 1/100 | 93/100 | 51.83 | 53.33 | 4071.8 | 1197.0 | 7993.8 | 4195.6 |
+| fa28_1 | 100 | 23/100 | 100/100 | 63.85 | 64.00 | 1966.8 | 335.5 | 3090.8 | 1866.6 |
+| fa28_2 | 100 | 33/100 | 100/100 | 68.16 | 67.20 | 2200.5 | 313.5 | 3810.0 | 1261.4 |
+| cplsum_1 | 5760 | 5760/5760 | 5760/5760 | 27.86 | 27.86 | 21.2 | 13.0 | 382.0 | 42.5 |
+| ha_1 | 720 | 720/720 | 720/720 | 38.24 | 37.99 | 57.5 | 40.0 | 1196.6 | 185.9 |
+| isohi_1 | 18 | 18/18 | 18/18 | 7.78 | 7.78 | 0.9 | 1.5 | 0.9 | 2.7 |
+| isolo_1 | 18 | 18/18 | 18/18 | 8.04 | 8.04 | 7.3 | 21.3 | 14.3 | 43.0 |
+| lsdn_1 | 4 | 4/4 | 4/4 | 6.00 | 6.00 | 1.7 | 2.9 | 1.9 | 3.3 |
+| lsiso_1 | 720 | 720/720 | 720/720 | 47.69 | 47.69 | 8.5 | 14.8 | 19.7 | 29.5 |
+| lsup_1 | 103 | 103/103 | 103/103 | 43.97 | 43.97 | 8.5 | 9.0 | 15.0 | 31.9 |
+| lsup_2 | 103 | 103/103 | 103/103 | 45.75 | 45.75 | 9.6 | 8.9 | 18.3 | 17.3 |
+| mux2i_1 | 5760 | 5740/5760 | 5740/5760 | 23.41 | 23.45 | 42.1 | 45.4 | 414.3 | 228.0 |
+| tg_1 | 103 | 103/103 | 103/103 | 0.00 | 0.00 | 0.2 | 0.1 | 4.2 | 0.2 |
+| tgmaj_1 | 18 | 18/18 | 18/18 | 11.32 | 11.32 | 5.2 | 4.4 | 13.9 | 12.8 |
+| xnx2_1 | 5760 | 5760/5760 | 5760/5760 | 42.64 | 42.64 | 16.2 | 14.5 | 168.8 | 107.9 |
+| xnx8_1 | 103 | 103/103 | 103/103 | 24.54 | 24.54 | 3.1 | 2.7 | 15.1 | 10.3 |
+
+A larger sample of the new code alone, every 5th of the 5000 orders (1000), same
+settings: fa28_1 1000/1000 legal (mean 63.91 um, 24.1 vias, 333 ms, worst 2.18 s),
+fa28_2 1000/1000 (67.07 um, 24.1 vias, 277 ms, worst 1.76 s).
+
+Reading the numbers:
+
+- fa28_1 and fa28_2 now route every sampled order, six to seven times faster on
+  average (about 0.3 s an order: of ten orders traced one by one, five routed in the
+  first pass and the rest by the sixth, where most used to run all 16). Their wire
+  length changed by less than 1.5 %.
+- fa16_1 (added since part b) goes from 1 to 93 of 100. None of the 16 passes routes
+  the 7 left (3.6 to 5.9 s each); their first pass ends with nets still sharing after
+  both schedules (HN with COUT or CIN, SUM with CIN, A with B).
+- Every other lab keeps its legal count and, order for order, its wiring wherever the
+  steep schedule settled (same mean length). mux2i_1 misses 20 of its 5760 sampled
+  orders before and after: not a negotiation failure but a pin exit ("pins S (or A1)
+  have no way out for a block router"): the script reserves the pin's first landing
+  spot, the pin still has no exit, and the passes stop there because a landing only
+  moves on after a routing failure. Moving it on after a pass without an exit too
+  routes all 5760, but then the kept lsiso_1 source with a boxed-in SLEEP pin
+  (tests/pin_exit.rs, grader case lsiso_1/boxed_sleep, which must be refused) routes
+  too; left for whoever owns the pin-exit check.
+- Time: isolo_1 (18 orders) became slower, 7 to 21 ms: nine of its passes now fail
+  both schedules (64 more rounds each) before the pin-landing retry that routes them;
+  mux2i_1's 5760 orders ran the gentle schedule 888 times (875 settled). The other
+  small changes (isohi_1, lsdn_1, lsiso_1: no gentle run in lsiso_1) are load noise at
+  these few milliseconds. The slowest mux2i_1 order takes 0.23 s now (1.1 s in part a,
+  on a busier machine). Every failing pass still pays its 64 steep rounds first; cutting
+  hopeless steep runs short would change the wiring of the reference cells that settle
+  late (mux2i_1 after 40 rounds), so it was not done.
