@@ -230,7 +230,9 @@ and in the abutment array, LVS "Circuits match uniquely", unique against the kit
 abutment screen 0 of 1772 junctions), re-characterized (`--all-corners`, 9 of 9 jobs
 each) and pass `GRADE_CASES_LABS=fa28_1,fa28_2,fa16_1 cargo test --release --test
 grade_cases` (the m1_spacing islands of fa28_1 and fa16_1 moved next to their new met1
-wires). `order` still decides which net goes first within a round; the first routing
+wires); `blocks/chains/run.sh test` and `damaged` and `blocks/allcells/run.sh real` and
+`abutted` pass with the new views. `make adders` and `make chains` (docs/m2.md,
+docs/m2_chains.md) were not rerun: their rows for these three cells predate the re-route. `order` still decides which net goes first within a round; the first routing
 was not made order-independent, since the schedule alone made the orders converge.
 
 Tried and not kept (fa28_1 / fa28_2, 100 orders each, or fa16_1 50 orders): ripping up
