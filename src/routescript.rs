@@ -438,4 +438,21 @@ mod tests {
         let e = parse("block li1 0.5 1.0 0.8 1.003\n", Path::new("x.route")).unwrap_err();
         assert!(e.message.contains("5 nm grid"));
     }
+
+    /// Routes a lab skeleton in `order` with the default router, as a student's script would.
+    fn route_skeleton(lab: &str, order: &str) -> anyhow::Result<Vec<route::NetReport>> {
+        let sym = Path::new(env!("CARGO_MANIFEST_DIR")).join("labs").join(lab).join("skeleton.sym");
+        let mut layout = crate::layout::generate(&crate::symbolic::read(&sym)?)?;
+        let script = RouteScript { default_router: Some(RouterKind::Negotiated), order: order.split(' ').map(String::from).collect(), ..RouteScript::default() };
+        script.route(&mut layout)
+    }
+
+    #[test]
+    fn full_adder_orders_the_steep_negotiation_left_sharing_route() {
+        // Both once ended with nets still sharing after the steep negotiation in all 16
+        // passes; the gentle schedule routes them.
+        for order in ["VGND COUT B CIN SN T3 C2 VPWR D2 CN SUM A S3", "VPWR CN CIN SUM D2 SN C2 S3 VGND COUT T3 B A"] {
+            route_skeleton("fa28_1", order).unwrap_or_else(|e| panic!("{order}: {e:#}"));
+        }
+    }
 }
