@@ -14,9 +14,9 @@ Hybrid full adder, SUM = A xor B xor CIN, COUT = majority(A, B, CIN). 18 devices
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01718 | 0.01690 |
-| B | input | 0.01530 | 0.01478 |
-| CIN | input | 0.00754 | 0.00772 |
+| A | input | 0.01751 | 0.01723 |
+| B | input | 0.01472 | 0.01422 |
+| CIN | input | 0.00776 | 0.00794 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
@@ -25,18 +25,18 @@ Leakage (average over input states): 0.0423 nW at tt_027C_1v80, 0.1352 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.281 / 0.477 | 0.228 / 0.244 | 0.0169 / 0.0318 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.464 / 0.700 | 0.278 / 0.350 | 0.0131 / 0.0252 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.293 / 0.455 | 0.187 / 0.122 | 0.0148 / 0.0338 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.470 / 0.663 | 0.272 / 0.185 | 0.0112 / 0.0267 | - | - | - |
-| CIN->COUT | tt_027C_1v80 | 0.094 / 0.089 | 0.239 / 0.111 | -0.0243 / 0.0016 | - | - | - |
-| CIN->COUT | ss_125C_1v60 | 0.137 / 0.119 | 0.310 / 0.146 | -0.0193 / 0.0018 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.667 / 0.403 | 0.512 / 0.169 | 0.0607 / 0.0255 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.974 / 0.598 | 0.751 / 0.325 | 0.0480 / 0.0198 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.644 / 0.381 | 0.512 / 0.168 | 0.0632 / 0.0285 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.937 / 0.561 | 0.751 / 0.325 | 0.0500 / 0.0220 | - | - | - |
-| CIN->SUM | tt_027C_1v80 | 0.278 / 0.134 | 0.288 / 0.116 | 0.0316 / -0.0073 | - | - | - |
-| CIN->SUM | ss_125C_1v60 | 0.378 / 0.205 | 0.408 / 0.199 | 0.0255 / -0.0055 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.284 / 0.478 | 0.228 / 0.247 | 0.0167 / 0.0324 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.470 / 0.702 | 0.278 / 0.354 | 0.0130 / 0.0257 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.295 / 0.454 | 0.188 / 0.123 | 0.0152 / 0.0339 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.471 / 0.663 | 0.273 / 0.186 | 0.0114 / 0.0268 | - | - | - |
+| CIN->COUT | tt_027C_1v80 | 0.094 / 0.090 | 0.239 / 0.111 | -0.0249 / 0.0019 | - | - | - |
+| CIN->COUT | ss_125C_1v60 | 0.137 / 0.120 | 0.310 / 0.146 | -0.0197 / 0.0020 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.668 / 0.406 | 0.512 / 0.171 | 0.0612 / 0.0259 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.977 / 0.602 | 0.752 / 0.328 | 0.0485 / 0.0205 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.644 / 0.383 | 0.512 / 0.170 | 0.0634 / 0.0284 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.937 / 0.563 | 0.752 / 0.329 | 0.0501 / 0.0219 | - | - | - |
+| CIN->SUM | tt_027C_1v80 | 0.277 / 0.134 | 0.286 / 0.115 | 0.0319 / -0.0073 | - | - | - |
+| CIN->SUM | ss_125C_1v60 | 0.377 / 0.204 | 0.406 / 0.197 | 0.0258 / -0.0056 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -44,42 +44,42 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.107 / 0.477 | 0.228 / 0.122 |
-| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.142 / 0.700 | 0.278 / 0.185 |
-| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.281 / 0.218 | 0.186 / 0.244 |
-| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.464 / 0.318 | 0.264 / 0.350 |
-| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.293 / 0.455 | 0.187 / 0.122 |
-| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.429 / 0.663 | 0.272 / 0.185 |
-| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.282 / 0.262 | 0.186 / 0.093 |
-| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.470 / 0.385 | 0.264 / 0.149 |
-| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.094 / 0.089 | 0.239 / 0.111 |
-| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.137 / 0.119 | 0.310 / 0.146 |
-| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.094 / 0.089 | 0.239 / 0.111 |
-| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.137 / 0.119 | 0.310 / 0.146 |
-| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.444 / 0.403 | 0.289 / 0.121 |
-| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.641 / 0.598 | 0.410 / 0.185 |
-| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.667 / 0.239 | 0.512 / 0.133 |
-| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.974 / 0.374 | 0.751 / 0.224 |
-| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.427 / 0.251 | 0.288 / 0.169 |
-| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.608 / 0.469 | 0.409 / 0.325 |
-| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.194 / 0.235 | 0.297 / 0.132 |
-| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.332 / 0.360 | 0.430 / 0.221 |
-| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.423 / 0.381 | 0.288 / 0.121 |
-| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.609 / 0.561 | 0.409 / 0.185 |
-| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.644 / 0.232 | 0.512 / 0.131 |
-| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.937 / 0.362 | 0.751 / 0.221 |
-| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.448 / 0.253 | 0.289 / 0.168 |
-| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.638 / 0.474 | 0.410 / 0.325 |
-| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.193 / 0.244 | 0.296 / 0.137 |
-| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.335 / 0.374 | 0.432 / 0.227 |
-| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.084 / 0.085 | 0.229 / 0.105 |
-| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.118 / 0.112 | 0.286 / 0.133 |
-| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.278 / 0.134 | 0.288 / 0.116 |
-| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.378 / 0.205 | 0.408 / 0.199 |
-| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.278 / 0.134 | 0.288 / 0.116 |
-| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.378 / 0.205 | 0.408 / 0.199 |
-| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.080 / 0.087 | 0.226 / 0.107 |
-| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.113 / 0.115 | 0.282 / 0.138 |
+| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.107 / 0.478 | 0.228 / 0.123 |
+| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.143 / 0.702 | 0.278 / 0.186 |
+| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.284 / 0.220 | 0.187 / 0.247 |
+| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.470 / 0.321 | 0.265 / 0.354 |
+| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.295 / 0.454 | 0.188 / 0.123 |
+| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.430 / 0.663 | 0.273 / 0.186 |
+| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.283 / 0.264 | 0.187 / 0.094 |
+| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.471 / 0.387 | 0.265 / 0.150 |
+| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.094 / 0.090 | 0.239 / 0.111 |
+| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.137 / 0.120 | 0.310 / 0.146 |
+| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.094 / 0.090 | 0.239 / 0.111 |
+| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.137 / 0.120 | 0.310 / 0.146 |
+| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.445 / 0.406 | 0.287 / 0.122 |
+| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.643 / 0.602 | 0.407 / 0.186 |
+| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.668 / 0.239 | 0.512 / 0.133 |
+| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.977 / 0.374 | 0.752 / 0.223 |
+| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.429 / 0.253 | 0.287 / 0.171 |
+| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.610 / 0.473 | 0.407 / 0.328 |
+| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.195 / 0.235 | 0.298 / 0.131 |
+| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.334 / 0.361 | 0.433 / 0.220 |
+| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.425 / 0.383 | 0.287 / 0.122 |
+| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.612 / 0.563 | 0.407 / 0.185 |
+| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.644 / 0.233 | 0.512 / 0.131 |
+| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.937 / 0.363 | 0.752 / 0.220 |
+| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.449 / 0.253 | 0.287 / 0.170 |
+| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.640 / 0.475 | 0.408 / 0.329 |
+| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.193 / 0.244 | 0.295 / 0.137 |
+| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.334 / 0.374 | 0.431 / 0.226 |
+| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.083 / 0.085 | 0.228 / 0.105 |
+| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.118 / 0.111 | 0.285 / 0.133 |
+| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.277 / 0.134 | 0.286 / 0.115 |
+| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.377 / 0.204 | 0.406 / 0.197 |
+| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.277 / 0.134 | 0.286 / 0.115 |
+| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.377 / 0.204 | 0.406 / 0.197 |
+| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.079 / 0.087 | 0.225 / 0.107 |
+| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.113 / 0.114 | 0.281 / 0.138 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B&!CIN`, negative_unate when `!B&CIN`, negative_unate when `B&!CIN`, positive_unate when `B&CIN`: by the function `SUM = (!A&!B&CIN)|(!A&B&!CIN)|(A&!B&!CIN)|(A&B&CIN)`, with `!B&!CIN` a rising A takes SUM from 0 to 1, and with `!B&CIN` a rising A takes SUM from 1 to 0, and with `B&!CIN` a rising A takes SUM from 1 to 0, and with `B&CIN` a rising A takes SUM from 0 to 1. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 
