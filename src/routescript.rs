@@ -178,7 +178,8 @@ impl RouteScript {
     /// Wire `layout` with the routers as this script directs, fill same-net notches, and
     /// make sure a block router can leave every signal pin on met1 ([`Layout::pin_exit`]). Pins left unreachable
     /// by a pass get a reserved landing (on a terminal, else on a free grid node near one)
-    /// and the cell is routed again; after a failed pass, the pins with room on a terminal
+    /// and the cell is routed again (a reserved landing still left without a way out
+    /// moves to its next spot); after a failed pass, the pins with room on a terminal
     /// are reserved there, then each reserved landing moves to its next spot, for at most
     /// `MAX_PASSES` passes. On failure the layout is left as it was, with the first
     /// pass's error.
@@ -223,23 +224,18 @@ impl RouteScript {
                         )
                     });
                     let mut grown = reserve.clone();
-                    grown.extend(unreachable.into_iter().filter(|u| !reserve.iter().any(|(p, _)| p == u)).map(|u| (u, 0)));
+                    grown.extend(unreachable.iter().filter(|u| !reserve.iter().any(|(p, _)| p == *u)).map(|u| (u.clone(), 0)));
                     grown.sort();
                     followers.push(grown);
+                    // A reserved landing that still has no way out moves to its next spot.
+                    followers.extend(moved_landings(&reserve, &spots, |pin| unreachable.iter().any(|u| u == pin)));
                 }
                 Err(e) => {
                     first_failure.get_or_insert(e);
                     // The pins with room on a terminal all reserved there, then the same
                     // pins, each landing moved to its next spot in turn.
                     followers.push(at_terminals.clone());
-                    for i in 0..reserve.len() {
-                        let (pin, k) = &reserve[i];
-                        if k + 1 < spots[pin].len() {
-                            let mut moved = reserve.clone();
-                            moved[i].1 = k + 1;
-                            followers.push(moved);
-                        }
-                    }
+                    followers.extend(moved_landings(&reserve, &spots, |_| true));
                 }
             }
             for f in followers {
@@ -329,6 +325,19 @@ impl RouteScript {
         routed.fill_notches();
         Ok((routed, solution.per_net))
     }
+}
+
+/// `reserve` with one landing of a pin that `chosen` picks moved to its next spot, for
+/// each such pin that has one.
+fn moved_landings(reserve: &[Landing], spots: &BTreeMap<String, Vec<Spot>>, chosen: impl Fn(&str) -> bool) -> Vec<Vec<Landing>> {
+    (0..reserve.len())
+        .filter(|&i| chosen(&reserve[i].0) && reserve[i].1 + 1 < spots[&reserve[i].0].len())
+        .map(|i| {
+            let mut moved = reserve.to_vec();
+            moved[i].1 += 1;
+            moved
+        })
+        .collect()
 }
 
 /// Grid nodes where `pin` could keep a via landing, with the met1 pad: its terminals
@@ -454,5 +463,12 @@ mod tests {
         for order in ["VGND COUT B CIN SN T3 C2 VPWR D2 CN SUM A S3", "VPWR CN CIN SUM D2 SN C2 S3 VGND COUT T3 B A"] {
             route_skeleton("fa28_1", order).unwrap_or_else(|e| panic!("{order}: {e:#}"));
         }
+    }
+
+    #[test]
+    fn a_reserved_landing_left_without_a_way_out_moves_on() {
+        // S, reserved at its first landing spot, still had no way out; the passes once
+        // stopped there instead of trying its next spot.
+        route_skeleton("mux2i_1", "S M A0 A1 VGND SB VPWR Y").unwrap();
     }
 }
