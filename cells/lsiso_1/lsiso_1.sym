@@ -6,7 +6,7 @@
 # row 0: the input side, as in lsup_1.
 # row 1: the loads, then the NOR (nfets in parallel on X, pfets in series through ~M),
 # SLEEP's gate in the last gate column: X's met1 stays left of it, so SLEEP's wire leaves
-# the cell on a met1 track to the right edge (the first layout boxed it in: tests/cases/lsiso_1/boxed_sleep).
+# the cell on a met1 track to the right edge (the first layout had SLEEP's gate between X's and QB's met1, under the VDDL strip).
 cell gatelabs__lsiso_1
 template double
 pins A:in SLEEP:in X:out

@@ -1,6 +1,6 @@
 //! The builder's pin exit check (`Layout::pin_exit`) on real sources: every cell in cells/
-//! leaves every signal pin open to a block router, and the first lsiso_1 layout, whose
-//! SLEEP pin OpenROAD could not route in blocks/domains, is refused.
+//! leaves every signal pin open to a block router, and an lsiso_1 source whose SLEEP pin
+//! is closed in on purpose (tests/cases/lsiso_1/boxed_sleep) is refused.
 use gatelabs::build::{self, CellSources};
 use std::path::PathBuf;
 
@@ -22,9 +22,9 @@ fn every_cell_has_a_way_out_of_every_signal_pin() {
 }
 
 #[test]
-fn the_first_lsiso_1_with_sleep_boxed_in_is_refused() {
-    let old = root().join("tests/cases/lsiso_1/boxed_sleep/lsiso_1");
-    let err = match build::build(&old.with_extension("sym"), &old.with_extension("route")) {
+fn an_lsiso_1_with_sleep_boxed_in_is_refused() {
+    let boxed = root().join("tests/cases/lsiso_1/boxed_sleep/lsiso_1");
+    let err = match build::build(&boxed.with_extension("sym"), &boxed.with_extension("route")) {
         Ok(_) => panic!("the boxed-in SLEEP pin was accepted"),
         Err(e) => e.to_string(),
     };

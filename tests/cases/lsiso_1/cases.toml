@@ -12,9 +12,10 @@ submission = "../../../labs/lsiso_1"
 fails = ["lvs", "sim", "contention"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 
-# The first lsiso_1 source: SLEEP's gate between X's met1 and QB's, under the VDDL met2
-# strip, so a block router has no way out of the pin (OpenROAD left a short on it in
-# blocks/domains). The builder's pin exit check refuses it.
+# A boxed pin: the reference source with SLEEP's gate contact closed in by a kept VPWR
+# met1 cup and li1 blockages (boxed_sleep/lsiso_1.route), so no landing on SLEEP has a
+# way out for a block router. The builder's pin exit check refuses it. (The first lsiso_1
+# source, once kept here, routes legally since reserved landings move on.)
 [[case]]
 name = "boxed_sleep"
 submission = "boxed_sleep"

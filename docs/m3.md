@@ -284,8 +284,9 @@ The fix, in the cell and in the builder:
 
 - lsiso_1's NOR is mirrored (`X QB ~M SLEEP VPWR` over `VGND QB X SLEEP VGND`): SLEEP's gate is
   the last gate column, X's met1 stays left of it, and a met1 track leads from SLEEP's landing
-  to the right edge. The first source is kept as `tests/cases/lsiso_1/boxed_sleep` (a grader case
-  that must fail `build`); the lab skeleton has the new order. Sign-off unchanged: Magic drc(full)
+  to the right edge. The first source was kept as `tests/cases/lsiso_1/boxed_sleep` (a grader case
+  that must fail `build`; since reserved pin landings move on it routes legally, and the case
+  now holds a source with SLEEP closed in by kept met1 and li1 blockages); the lab skeleton has the new order. Sign-off unchanged: Magic drc(full)
   and the kit deck 0 between taps, in the array and beside kit rows, abutment 0 of 1772
   junctions, LVS unique; `gatelabs crossing cells/lsiso_1`: 45 of 45 points, worst flip 21.2 ns
   (ss -40 C, VDDL 1.0 V), static 1.09 nA. Its Liberty needs `make temps` again (tt checked in

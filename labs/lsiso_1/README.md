@@ -25,4 +25,5 @@ vectors; `contention` holds SLEEP at 0 and sweeps A. The reference's worst flip 
 `build` also asks that a block router can get out of every signal pin (a via2 up, or a met1
 track to a cell edge; `Layout::pin_exit`). SLEEP's gate sits in the last gate column so
 that X's met1 does not close it in: with SLEEP between X and QB, under the VDDL strip,
-OpenROAD could not route it (tests/cases/lsiso_1/boxed_sleep).
+OpenROAD could not route that layout. The grader's boxed example
+(tests/cases/lsiso_1/boxed_sleep) closes SLEEP in with kept met1 and li1 blockages.
