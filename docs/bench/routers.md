@@ -280,14 +280,20 @@ Reading the numbers:
   the 7 left (3.6 to 5.9 s each); their first pass ends with nets still sharing after
   both schedules (HN with COUT or CIN, SUM with CIN, A with B).
 - Every other lab keeps its legal count and, order for order, its wiring wherever the
-  steep schedule settled (same mean length). mux2i_1 misses 20 of its 5760 sampled
+  steep schedule settled (same mean length). mux2i_1 missed 20 of its 5760 sampled
   orders before and after: not a negotiation failure but a pin exit ("pins S (or A1)
-  have no way out for a block router"): the script reserves the pin's first landing
-  spot, the pin still has no exit, and the passes stop there because a landing only
-  moves on after a routing failure. Moving it on after a pass without an exit too
-  routes all 5760, but then the kept lsiso_1 source with a boxed-in SLEEP pin
-  (tests/pin_exit.rs, grader case lsiso_1/boxed_sleep, which must be refused) routes
-  too; left for whoever owns the pin-exit check.
+  have no way out for a block router"): the script reserved the pin's first landing
+  spot, the pin still had no exit, and the passes stopped there because a landing only
+  moved on after a routing failure. A reserved landing still without a way out after a
+  routed pass now moves on too: mux2i_1 routes all 5760 (`ROUTE_ORDERS_LABS=mux2i_1,
+  lsiso_1,isolo_1,xnx2_1,cplsum_1 ROUTE_ORDERS_STRIDE=7 ROUTE_ORDERS_PEER_STRIDE=13
+  RAYON_NUM_THREADS=2 taskset -c 2-7`, with test runs beside it: mean 23.44 um, 10.2
+  vias, 48.7 ms, worst 278 ms), and cplsum_1 5760/5760 (27.86 um), isolo_1 18/18
+  (8.04 um), lsiso_1 720/720 (47.69 um), xnx2_1 5760/5760 (42.64 um) keep their mean
+  lengths; every reference cell's LEF is unchanged. The first lsiso_1 source, kept as
+  the boxed-in SLEEP example, then routed legally (grader 8 of 8), so
+  tests/cases/lsiso_1/boxed_sleep now holds a source with SLEEP closed in by a kept
+  met1 cup and li1 blockages, which the pin-exit check still refuses.
 - Time: isolo_1 (18 orders) became slower, 7 to 21 ms: nine of its passes now fail
   both schedules (64 more rounds each) before the pin-landing retry that routes them;
   mux2i_1's 5760 orders ran the gentle schedule 888 times (875 settled). The other
