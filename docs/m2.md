@@ -174,12 +174,12 @@ Each full adder in 4- and 8-bit ripple-carry chains, placed and routed, signed o
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1756 | 3553 | 449 | 175 / 355 | 1580 / 3162 |
 | sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
-| fa28_1 | tt | 85.1 / 170.2 | 1479 | 2984 | 376 | 166 / 373 | 1407 / 2824 |
-| fa28_1 | ss | 85.1 / 170.2 | 2273 | 4602 | 582 | 133 / 299 | 2184 / 4395 |
-| fa16_1 | tt | 80.1 / n/a | 1194 | n/a | n/a | 93 / n/a | 436 / n/a |
-| fa16_1 | ss | 80.1 / n/a | 1997 | n/a | n/a | 75 / n/a | 771 / n/a |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2919 | n/a | n/a / 224 | n/a / 1056 |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4928 | n/a | n/a / 182 | n/a / 2016 |
+| fa28_1 | tt | 85.1 / 170.2 | 1499 | 2986 | 372 | 173 / 390 | 1440 / 2889 |
+| fa28_1 | ss | 85.1 / 170.2 | 2309 | 4605 | 574 | 139 / 313 | 2235 / 4498 |
+| fa16_1 | tt | 80.1 / n/a | 1194 | n/a | n/a | 96 / n/a | 442 / n/a |
+| fa16_1 | ss | 80.1 / n/a | 1996 | n/a | n/a | 77 / n/a | 786 / n/a |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2979 | n/a | n/a / 233 | n/a / 1090 |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 5226 | n/a | n/a / 188 | n/a / 2093 |
 <!-- chain table: end -->
 
 ## Against VDD

@@ -58,26 +58,26 @@ Area is the cells' area (n x the adder, plus buffers if any), not the die. Writt
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1756 | 3553 | 449 | 175 / 355 | 1580 / 3162 |
 | sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
-| fa28_1 | tt | 85.1 / 170.2 | 1479 | 2984 | 376 | 166 / 373 | 1407 / 2824 |
-| fa28_1 | ss | 85.1 / 170.2 | 2273 | 4602 | 582 | 133 / 299 | 2184 / 4395 |
-| fa16_1 | tt | 80.1 / n/a | 1194 | n/a | n/a | 93 / n/a | 436 / n/a |
-| fa16_1 | ss | 80.1 / n/a | 1997 | n/a | n/a | 75 / n/a | 771 / n/a |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2919 | n/a | n/a / 224 | n/a / 1056 |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4928 | n/a | n/a / 182 | n/a / 2016 |
+| fa28_1 | tt | 85.1 / 170.2 | 1499 | 2986 | 372 | 173 / 390 | 1440 / 2889 |
+| fa28_1 | ss | 85.1 / 170.2 | 2309 | 4605 | 574 | 139 / 313 | 2235 / 4498 |
+| fa16_1 | tt | 80.1 / n/a | 1194 | n/a | n/a | 96 / n/a | 442 / n/a |
+| fa16_1 | ss | 80.1 / n/a | 1996 | n/a | n/a | 77 / n/a | 786 / n/a |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2979 | n/a | n/a / 233 | n/a / 1090 |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 5226 | n/a | n/a / 188 | n/a / 2093 |
 <!-- chain table: end -->
 
 fa28_1 (28-transistor mirror adder) is 17 sites against fa_1's 16, so its chains are 6 % larger.
-Its carry is faster: the falling carry, the slower edge of both, takes 376 ps per bit at tt against
-fa_1's 449 (-16 %) and 582 against 739 ps at ss (-21 %); 8 bits 2984 against 3553 ps at tt. Energy
-per addition is about the same: 5 % lower at 4 bits, 5-6 % higher at 8 bits (random vectors).
+Its carry is faster: the falling carry, the slower edge of both, takes 372 ps per bit at tt against
+fa_1's 449 (-17 %) and 574 against 739 ps at ss (-22 %); 8 bits 2986 against 3553 ps at tt. Energy
+per addition is about the same at 4 bits (173 against 175 fJ at tt), 10 % higher at 8 bits (random
+vectors). Figures from `make chains` on the cells re-routed by the two-schedule router.
 Both chains are correct on every vector at both corners.
 
 fa16_1 (18 devices, 16 sites, TG carry that is never restored) is listed as `fa16_1 4` and
-`fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4`. Its rows above were added from `table.py`'s output after
-those two blocks were run in this session (the fa_1 and fa28_1 rows are from their earlier runs;
-a full `make chains` rewrites all of them). ripple4_fa16_1 passes unbuffered: its carry is faster
+`fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4` (every row above is from one full `make chains` run).
+ripple4_fa16_1 passes unbuffered: its carry is faster
 than fa_1's (1194 against 1756 ps at tt, the slower edge) at about half the energy per addition
-(93 against 175 fJ). Unbuffered at 8 bits it FAILED: COUT was `x` on the carry-propagate vector at
+(96 against 175 fJ). Unbuffered at 8 bits it FAILED: COUT was `x` on the carry-propagate vector at
 tt and ss, because the simulation window is three OpenSTA worst delays and OpenSTA is far too
 optimistic on this carry (next section). One kit `buf_1` after bit 3 restores the carry
 (ripple8_fa16_1_buf4: every check passes, 0 outputs wrong at both corners), the fewest buffers
@@ -121,22 +121,22 @@ Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COU
 | ripple8_fa_1 | tt | fall | 3553 | 3468 | 3162 | -11.0 % |
 | ripple8_fa_1 | ss | rise | 3376 | 2969 | 2845 | -15.7 % |
 | ripple8_fa_1 | ss | fall | 5838 | 5846 | 7061 | +20.9 % |
-| ripple4_fa28_1 | tt | rise | 1185 | 1007 | 938 | -20.8 % |
-| ripple4_fa28_1 | tt | fall | 1479 | 1394 | 1407 | -4.9 % |
-| ripple4_fa28_1 | ss | rise | 1934 | 1695 | 1587 | -18.0 % |
-| ripple4_fa28_1 | ss | fall | 2273 | 2187 | 2184 | -3.9 % |
-| ripple8_fa28_1 | tt | rise | 2414 | 2052 | 1896 | -21.5 % |
-| ripple8_fa28_1 | tt | fall | 2984 | 2812 | 2824 | -5.4 % |
-| ripple8_fa28_1 | ss | rise | 3953 | 3464 | 3216 | -18.6 % |
-| ripple8_fa28_1 | ss | fall | 4602 | 4423 | 4395 | -4.5 % |
-| ripple4_fa16_1 | tt | rise | 1194 | 824 | 436 | -63.5 % |
-| ripple4_fa16_1 | tt | fall | 572 | 410 | 375 | -34.3 % |
-| ripple4_fa16_1 | ss | rise | 1997 | 1427 | 771 | -61.4 % |
-| ripple4_fa16_1 | ss | fall | 988 | 732 | 623 | -37.0 % |
-| ripple8_fa16_1_buf4 | tt | rise | 2919 | 2194 | 1056 | -63.8 % |
-| ripple8_fa16_1_buf4 | tt | fall | 1473 | 1094 | 897 | -39.1 % |
-| ripple8_fa16_1_buf4 | ss | rise | 4928 | 3718 | 2016 | -59.1 % |
-| ripple8_fa16_1_buf4 | ss | fall | 2593 | 1952 | 1546 | -40.4 % |
+| ripple4_fa28_1 | tt | rise | 1237 | 1041 | 976 | -21.1 % |
+| ripple4_fa28_1 | tt | fall | 1499 | 1431 | 1440 | -3.9 % |
+| ripple4_fa28_1 | ss | rise | 2013 | 1753 | 1648 | -18.1 % |
+| ripple4_fa28_1 | ss | fall | 2309 | 2241 | 2235 | -3.2 % |
+| ripple8_fa28_1 | tt | rise | 2468 | 2109 | 1970 | -20.2 % |
+| ripple8_fa28_1 | tt | fall | 2986 | 2856 | 2889 | -3.2 % |
+| ripple8_fa28_1 | ss | rise | 4037 | 3559 | 3338 | -17.3 % |
+| ripple8_fa28_1 | ss | fall | 4605 | 4497 | 4498 | -2.3 % |
+| ripple4_fa16_1 | tt | rise | 1194 | 839 | 442 | -63.0 % |
+| ripple4_fa16_1 | tt | fall | 574 | 416 | 378 | -34.0 % |
+| ripple4_fa16_1 | ss | rise | 1996 | 1449 | 786 | -60.6 % |
+| ripple4_fa16_1 | ss | fall | 989 | 740 | 633 | -36.0 % |
+| ripple8_fa16_1_buf4 | tt | rise | 2979 | 2326 | 1090 | -63.4 % |
+| ripple8_fa16_1_buf4 | tt | fall | 1565 | 1143 | 920 | -41.2 % |
+| ripple8_fa16_1_buf4 | ss | rise | 5226 | 4055 | 2093 | -60.0 % |
+| ripple8_fa16_1_buf4 | ss | fall | 2708 | 2035 | 1590 | -41.3 % |
 <!-- sta table: end -->
 
 **fa16_1 (our Liberty): OpenSTA is 59-64 % under the simulated rising carry, 34-40 % under the
@@ -146,7 +146,7 @@ length, driven from the CIN source. The Liberty arc CIN->COUT is measured on one
 ideal ramp into a capacitor; OpenSTA adds such arcs stage by stage and cannot see the series
 resistance of the gates before it (OpenSTA is already 46-52 % under the C-only simulation
 on the rise). Timing a chain of fa16_1 with OpenSTA is therefore unsafe without a buffer every few
-bits; the datasheet and lab sheet should say so (not done this session).
+bits; the lab sheet (`labs/fa16_1/README.md`) says so; the generated datasheet does not yet.
 
 **fa28_1 (our Liberty).** The falling carry agrees within 3.9-5.4 %. The rising carry is 18-22 %
 slower in the RC simulation than OpenSTA says, and the cause is measured: against the C-only

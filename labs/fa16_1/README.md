@@ -19,6 +19,13 @@ H = 0; while H = 1 an inverter on CIN, powered from H and HN instead of the rail
 one more than the paper's sixteen (the stack), and every output reaches the rails: each
 is passed through a full transmission gate or driven from H and HN, which are full swing.
 
+**Timing a chain of fa16_1.** COUT is CIN passed through a transmission gate, never
+restored, so n cells in a ripple-carry chain form one RC line of n gates in series. Per-cell
+Liberty arcs cannot see the resistance of the gates before a cell: in our 4- and 8-bit chains
+OpenSTA was 59-64 % under the extracted ngspice CIN->COUT rise (`docs/m2_chains.md`), and an
+unbuffered 8-bit chain failed its simulation. Put a kit buffer on the carry every four bits
+(`ripple8_fa16_1_buf4` passes) and check such a chain by simulation, not by STA alone.
+
 ## What to do
 
 Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
