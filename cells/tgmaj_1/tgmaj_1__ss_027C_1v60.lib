@@ -118,7 +118,7 @@ library ("gatelabs__tgmaj_1__ss_027C_1v60") {
             capacitance : 0.0043129;
             rise_capacitance : 0.0043129;
             fall_capacitance : 0.0043128;
-            max_transition : 0.50658;
+            max_transition : 0.50657;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }

@@ -109,7 +109,7 @@ library ("gatelabs__tgmaj_1__ss_125C_1v60") {
             capacitance : 0.0043314;
             rise_capacitance : 0.0043308;
             fall_capacitance : 0.0043320;
-            max_transition : 0.59161;
+            max_transition : 0.59160;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -118,7 +118,7 @@ library ("gatelabs__tgmaj_1__ss_125C_1v60") {
             capacitance : 0.0044491;
             rise_capacitance : 0.0044489;
             fall_capacitance : 0.0044493;
-            max_transition : 0.59170;
+            max_transition : 0.59168;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }

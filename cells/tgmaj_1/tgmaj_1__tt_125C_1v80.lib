@@ -109,7 +109,7 @@ library ("gatelabs__tgmaj_1__tt_125C_1v80") {
             capacitance : 0.0042746;
             rise_capacitance : 0.0042740;
             fall_capacitance : 0.0042751;
-            max_transition : 0.78051;
+            max_transition : 0.78050;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }

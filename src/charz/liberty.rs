@@ -260,10 +260,19 @@ pub const MAX_TRANSITION_NS: f64 = SLEW_RANGE_NS.1;
 /// crosses the limit along its diagonal, which leaves the output a load range to drive.
 /// A table whose transition falls with load (ha_1's COUT, passed from A) may never cross
 /// the diagonal; its slew is then capped where the smallest load crosses the limit.
+/// The limit holds for the tables as simulated and as printed (rounded), since a reader
+/// checks it against the printed ones (fa16_1's A at tt -40 C: 1.4269 from the simulated
+/// table left 1.50003 ns in the printed one).
 pub fn input_max_transition_ns(c: &CellCharacterization, input: &str) -> f64 {
+    let limit_of = |t: &Table| {
+        if t.interpolate(MAX_TRANSITION_NS, t.index_2[0]) > MAX_TRANSITION_NS {
+            t.diagonal_limit(MAX_TRANSITION_NS).0.min(t.slew_limit_at(MAX_TRANSITION_NS, t.index_2[0]))
+        } else {
+            MAX_TRANSITION_NS
+        }
+    };
     let limit = default_transition_tables(c, |a| a.input == input)
-        .filter(|t| t.interpolate(MAX_TRANSITION_NS, t.index_2[0]) > MAX_TRANSITION_NS)
-        .map(|t| t.diagonal_limit(MAX_TRANSITION_NS).0.min(t.slew_limit_at(MAX_TRANSITION_NS, t.index_2[0])))
+        .map(|t| limit_of(t).min(limit_of(&as_printed(t))))
         .fold(MAX_TRANSITION_NS, f64::min);
     floor_significant(limit)
 }

@@ -16,11 +16,16 @@ Run the tests (what CI runs through `.ci/run`):
 
     make test
 
-`make test` prints each stage's wall time. Measured pinned to two cores (`taskset -c 0,1`,
-build already done, shared machine) before the chains were added: integration tests 550 s
-(the grader cases 419 s of it: every shifter lab runs its 45-point contention sweep), every
-cell built 3 s, the OpenROAD block and its damaged copy 32 s and 30 s; the chain stages below
-add about 12.5 minutes (748 s at load 13-18, with fa28_1).
+`make test` prints each stage's wall time. CI gives it 60 minutes on as few as two cores, and
+the last recorded CI run took 3321 s (55 min), so the tests were reorganised without dropping
+any check: the integration tests are one binary (`tests/integration/`, one module per topic;
+`cargo test --release --test integration grade_cases::` runs one), so the build links one test
+program instead of 31 (all targets after a library change: 399 s -> 144 s on two cores); the
+grader cases of every lab share one parallel pool; KLayout checks a submission's placements in
+one process (`scripts/signoff/klayout_drc_many.rb`); the abutment array is checked by the kit
+deck hierarchically, beside Magic (signoff_abut 390 s -> 208 s); a damaged chain simulates only its
+first corner (tt rejects it); and the block flows run two at a time. Measured with `taskset -c 0,1` on a
+shared machine: see the stage times CI prints.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make block` (the OpenROAD block), `make temps` (each cell's Liberty at
