@@ -76,6 +76,8 @@ struct Tally {
     nanos: AtomicUsize,
     /// The slowest order's time and nets, to reproduce it.
     worst: std::sync::Mutex<(usize, Vec<String>)>,
+    /// Orders that did not route, with the script's error, to reproduce them.
+    failed: std::sync::Mutex<Vec<(Vec<String>, String)>>,
 }
 
 fn run(skeleton: &Layout, router: RouterKind, orders: &[Vec<String>]) -> Tally {
@@ -96,11 +98,14 @@ fn run(skeleton: &Layout, router: RouterKind, orders: &[Vec<String>]) -> Tally {
             *worst = (nanos, order.clone());
         }
         drop(worst);
-        if let Ok(reports) = result {
-            tally.routed.fetch_add(1, Ordering::Relaxed);
-            let length: i64 = reports.iter().map(|r| r.length).sum();
-            tally.length_nm.fetch_add(length as usize, Ordering::Relaxed);
-            tally.vias.fetch_add(reports.iter().map(|r| r.vias).sum(), Ordering::Relaxed);
+        match result {
+            Ok(reports) => {
+                tally.routed.fetch_add(1, Ordering::Relaxed);
+                let length: i64 = reports.iter().map(|r| r.length).sum();
+                tally.length_nm.fetch_add(length as usize, Ordering::Relaxed);
+                tally.vias.fetch_add(reports.iter().map(|r| r.vias).sum(), Ordering::Relaxed);
+            }
+            Err(e) => tally.failed.lock().unwrap().push((order.clone(), e.to_string())),
         }
     });
     tally
@@ -150,6 +155,12 @@ fn main() {
                     t.elapsed().as_secs_f64(),
                     tally.worst.lock().unwrap().1.join(" ")
                 );
+                if kind == RouterKind::Negotiated {
+                    for (order, error) in tally.failed.lock().unwrap().iter() {
+                        let first = error.lines().next().unwrap_or_default();
+                        eprintln!("    not routed: order {}: {first}", order.join(" "));
+                    }
+                }
                 (name, tally, sample.len())
             })
             .collect();

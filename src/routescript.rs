@@ -466,6 +466,15 @@ mod tests {
     }
 
     #[test]
+    fn fa16_1_orders_both_schedules_left_sharing_route() {
+        // Both ended with nets still sharing after the steep and the gentle negotiation
+        // in all 16 passes; restarting with the sharing nets first routes them.
+        for order in ["SUM CIN H VPWR HN VGND A B COUT", "VPWR HN B CIN H COUT SUM VGND A"] {
+            route_skeleton("fa16_1", order).unwrap_or_else(|e| panic!("{order}: {e:#}"));
+        }
+    }
+
+    #[test]
     fn a_reserved_landing_left_without_a_way_out_moves_on() {
         // S, reserved at its first landing spot, still had no way out; the passes once
         // stopped there instead of trying its next spot.

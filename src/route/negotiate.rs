@@ -13,6 +13,12 @@
 //! from scratch on a gentle schedule (slower growth, a quarter learned as history),
 //! which lets history, not the present cost, push nets apart.
 //!
+//! The order nets are routed in within a round decides who claims a contested channel
+//! first, so a gentle negotiation that still shares is restarted from scratch (at most
+//! [`RESTARTS`] times) with the nets that were left sharing moved to the front: the
+//! hardest nets then route first, whatever order the script gave. Cells that settle
+//! before a restart keep their wiring.
+//!
 //! The per-net search is the maze router's (same legality, via and minimum-area rules);
 //! only its prices differ while the state negotiates, so the result does not depend on
 //! which net happened to claim a channel first.
@@ -28,6 +34,11 @@ pub struct NegotiatedRouter;
 
 /// Rounds of each schedule before the nets still sharing space are given up.
 const MAX_ROUNDS: usize = 64;
+/// Times a gentle negotiation that still shares is restarted with those nets first. On
+/// 100 sampled fa16_1 orders (7 of which no pass routed without restarts) one restart
+/// routed all 100 and three cut the mean time an order from 0.97 to 0.86 s, since more
+/// orders route in their first pass; six were no better (docs/bench/routers.md).
+const RESTARTS: usize = 3;
 /// Ceiling of the present-sharing cost, far above any wire's cost and safe from overflow.
 const MAX_PRESENT: u64 = 1 << 40;
 
@@ -66,7 +77,8 @@ impl Router for NegotiatedRouter {
 
 /// Negotiates `nets` (in problem order) into `state`, whose other routed wires stay hard.
 /// Returns the nets that could not be routed even with sharing, or that still shared
-/// space after both schedules; on success every net is routed and nothing shared.
+/// space after both schedules and the restarts; on success every net is routed and
+/// nothing shared.
 pub(crate) fn negotiate(
     problem: &Problem,
     state: &mut RouteState,
@@ -78,17 +90,37 @@ pub(crate) fn negotiate(
         pads_by_sharing: false,
     };
     let failures = negotiate_on(problem, state, nets, steep);
-    if failures.is_empty() || failures.iter().any(|f| f.reason != FailReason::Shared) {
+    if !only_sharing(&failures) {
         // Done, or blocked by hard shapes alone: sharing cannot help.
         return failures;
     }
     for &net in nets {
         state.rip_up(net);
     }
-    negotiate_on(problem, state, nets, GENTLE)
+    let mut order = nets.to_vec();
+    let mut failures = negotiate_on(problem, state, &order, GENTLE);
+    for _ in 0..RESTARTS {
+        if !only_sharing(&failures) {
+            break;
+        }
+        for &net in nets {
+            state.rip_up(net);
+        }
+        // The nets still sharing first; the sort is stable, so the rest keep their order.
+        order.sort_by_key(|&n| !failures.iter().any(|f| f.net == n));
+        failures = negotiate_on(problem, state, &order, GENTLE);
+    }
+    failures
 }
 
-/// One negotiation of `nets` on `schedule`, starting from whatever of them is routed.
+/// Whether a negotiation failed only because nets still shared space (not because hard
+/// shapes alone blocked a net, which no price can change).
+fn only_sharing(failures: &[NetFailure]) -> bool {
+    !failures.is_empty() && failures.iter().all(|f| f.reason == FailReason::Shared)
+}
+
+/// One negotiation of `nets` on `schedule`, starting from whatever of them is routed;
+/// within a round nets are routed in the order of `nets`.
 fn negotiate_on(
     problem: &Problem,
     state: &mut RouteState,
@@ -120,6 +152,7 @@ fn negotiate_on(
         todo = (0..problem.nets.len())
             .filter(|&n| !sharing.with[n].is_empty())
             .collect();
+        todo.sort_by_key(|n| nets.iter().position(|m| m == n));
         if todo.is_empty() {
             break;
         }

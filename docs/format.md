@@ -237,8 +237,11 @@ does (PathFinder). Where nets still share after 64 rounds (crowded cells such as
 adders, where two nets can swing between the same two spots for ever) they are ripped up
 and negotiate once more from scratch on a gentler, fixed schedule: the price grows by 20 %
 a round and a shared spot learns a quarter of it as history, so history rather than the
-price pushes nets apart. `order` only decides which net is routed first within a round:
-it can change the wiring, but rarely whether the cell routes. `maze` (Lee/A*) routes the nets
+price pushes nets apart. If nets still share after that, the gentle negotiation starts
+again from scratch, up to three times, each time with the nets left sharing routed first
+in every round. `order` only decides which net is routed first within a round: it can
+change the wiring, but not whether a lab cell routes (docs/bench/routers.md: every
+sampled order of every lab skeleton routes). `maze` (Lee/A*) routes the nets
 one after another in `order`; a net blocked by earlier wires rips them up a few times, so
 the order decides whether the cell routes. `track` puts each net on one horizontal track
 with vertical drops. The independent legality checker verifies every router's result
