@@ -130,7 +130,7 @@ MACRO gatelabs__lsiso_1
             RECT 6.195 3.655 6.365 4.335 ;
             RECT 1.635 0.595 1.805 0.765 ;
             RECT 1.635 2.125 1.805 2.295 ;
-            RECT 2.595 0.255 2.765 0.765 ;
+            RECT 2.595 0.255 2.765 0.595 ;
             RECT 6.435 2.125 6.605 3.145 ;
             RECT 6.435 2.975 7.085 3.145 ;
             RECT 6.915 2.975 7.085 4.335 ;
@@ -138,7 +138,7 @@ MACRO gatelabs__lsiso_1
             RECT 6.915 4.165 7.085 4.845 ;
             RECT 5.715 4.675 7.085 4.845 ;
             RECT 5.715 4.165 5.885 4.845 ;
-            RECT 2.595 0.595 2.765 0.765 ;
+            RECT 2.595 0.425 2.765 0.595 ;
             RECT 6.435 2.125 6.605 2.295 ;
             RECT 3.555 0.255 3.965 0.425 ;
             RECT 3.795 0.255 3.965 2.295 ;
@@ -173,9 +173,9 @@ MACRO gatelabs__lsiso_1
             RECT 1.650 0.610 1.790 2.280 ;
             RECT 1.605 0.535 1.835 0.825 ;
             RECT 1.575 2.095 1.865 2.325 ;
-            RECT 2.610 0.610 6.590 0.750 ;
-            RECT 6.450 0.610 6.590 2.280 ;
-            RECT 2.535 0.565 2.825 0.795 ;
+            RECT 2.610 0.440 6.590 0.580 ;
+            RECT 6.450 0.440 6.590 2.280 ;
+            RECT 2.535 0.395 2.825 0.625 ;
             RECT 6.375 2.095 6.665 2.325 ;
             RECT 2.130 1.630 3.710 1.770 ;
             RECT 3.495 1.585 3.785 1.815 ;
@@ -185,7 +185,7 @@ MACRO gatelabs__lsiso_1
             RECT 3.075 3.175 3.245 3.345 ;
             RECT 1.635 0.595 1.805 0.765 ;
             RECT 1.635 2.125 1.805 2.295 ;
-            RECT 2.595 0.595 2.765 0.765 ;
+            RECT 2.595 0.425 2.765 0.595 ;
             RECT 6.435 2.125 6.605 2.295 ;
             RECT 3.555 1.615 3.725 1.785 ;
             RECT 2.115 1.615 2.285 1.785 ;

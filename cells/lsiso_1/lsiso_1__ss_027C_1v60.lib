@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0045232;
-            rise_capacitance : 0.0045201;
-            fall_capacitance : 0.0045263;
+            capacitance : 0.0045028;
+            rise_capacitance : 0.0044995;
+            fall_capacitance : 0.0045061;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13664, 0.16468, 0.23679, 0.42428, 0.91951, 2.2392, 5.7621", \
-                        "0.14195, 0.16986, 0.24204, 0.42981, 0.92528, 2.2451, 5.7680", \
-                        "0.15365, 0.18143, 0.25375, 0.44219, 0.93845, 2.2586, 5.7817", \
-                        "0.17919, 0.20682, 0.27896, 0.46777, 0.96501, 2.2860, 5.8094", \
-                        "0.22635, 0.25385, 0.32564, 0.51430, 1.0122, 2.3341, 5.8582", \
-                        "0.31291, 0.34042, 0.41212, 0.60062, 1.0984, 2.4212, 5.9463", \
-                        "0.48736, 0.51496, 0.58619, 0.77404, 1.2717, 2.5947, 6.1208");
+                    values ("0.13696, 0.16498, 0.23710, 0.42461, 0.91987, 2.2396, 5.7625", \
+                        "0.14226, 0.17018, 0.24236, 0.43016, 0.92565, 2.2454, 5.7684", \
+                        "0.15406, 0.18182, 0.25409, 0.44255, 0.93882, 2.2590, 5.7821", \
+                        "0.17973, 0.20738, 0.27951, 0.46831, 0.96556, 2.2865, 5.8100", \
+                        "0.22726, 0.25478, 0.32655, 0.51521, 1.0131, 2.3351, 5.8591", \
+                        "0.31446, 0.34197, 0.41366, 0.60211, 1.0999, 2.4228, 5.9478", \
+                        "0.48968, 0.51729, 0.58851, 0.77634, 1.2740, 2.5971, 6.1231");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.41598, 0.42694, 0.45010, 0.49470, 0.58266, 0.77968, 1.2851", \
-                        "0.41519, 0.42617, 0.44926, 0.49393, 0.58192, 0.77898, 1.2843", \
-                        "0.42443, 0.43537, 0.45843, 0.50302, 0.59101, 0.78812, 1.2936", \
-                        "0.45786, 0.46872, 0.49172, 0.53628, 0.62429, 0.82140, 1.3268", \
-                        "0.54285, 0.55377, 0.57670, 0.62125, 0.70922, 0.90629, 1.4118", \
-                        "0.71504, 0.72599, 0.74893, 0.79340, 0.88134, 1.0784, 1.5839", \
-                        "1.0256, 1.0365, 1.0596, 1.1044, 1.1928, 1.3904, 1.8958");
+                    values ("0.41918, 0.43027, 0.45361, 0.49859, 0.58702, 0.78443, 1.2899", \
+                        "0.41857, 0.42960, 0.45292, 0.49792, 0.58640, 0.78382, 1.2893", \
+                        "0.42774, 0.43882, 0.46208, 0.50705, 0.59551, 0.79297, 1.2985", \
+                        "0.46116, 0.47218, 0.49540, 0.54031, 0.62880, 0.82627, 1.3318", \
+                        "0.54615, 0.55725, 0.58040, 0.62526, 0.71372, 0.91111, 1.4166", \
+                        "0.71831, 0.72930, 0.75246, 0.79731, 0.88572, 1.0832, 1.5887", \
+                        "1.0287, 1.0397, 1.0630, 1.1081, 1.1970, 1.3949, 1.9004");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10570, 0.13966, 0.23062, 0.47380, 1.1235, 2.8591, 7.4936", \
-                        "0.10562, 0.13972, 0.23061, 0.47377, 1.1235, 2.8591, 7.4935", \
-                        "0.10581, 0.13975, 0.23069, 0.47379, 1.1235, 2.8591, 7.4936", \
-                        "0.10576, 0.13973, 0.23055, 0.47382, 1.1236, 2.8591, 7.4936", \
-                        "0.10654, 0.14017, 0.23079, 0.47380, 1.1235, 2.8591, 7.4936", \
-                        "0.10862, 0.14197, 0.23190, 0.47449, 1.1235, 2.8591, 7.4936", \
-                        "0.11383, 0.14524, 0.23348, 0.47508, 1.1244, 2.8592, 7.4937");
+                    values ("0.10567, 0.13955, 0.23068, 0.47382, 1.1235, 2.8591, 7.4935", \
+                        "0.10576, 0.13971, 0.23068, 0.47379, 1.1235, 2.8591, 7.4936", \
+                        "0.10586, 0.13975, 0.23070, 0.47383, 1.1235, 2.8591, 7.4936", \
+                        "0.10579, 0.13959, 0.23072, 0.47382, 1.1235, 2.8591, 7.4936", \
+                        "0.10658, 0.14032, 0.23097, 0.47377, 1.1236, 2.8591, 7.4936", \
+                        "0.10859, 0.14192, 0.23183, 0.47442, 1.1236, 2.8591, 7.4936", \
+                        "0.11358, 0.14518, 0.23318, 0.47540, 1.1244, 2.8592, 7.4936");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050202, 0.056361, 0.071222, 0.10578, 0.19098, 0.42453, 1.0805", \
-                        "0.050214, 0.056408, 0.071149, 0.10581, 0.19102, 0.42461, 1.0805", \
-                        "0.050205, 0.056426, 0.071301, 0.10581, 0.19104, 0.42463, 1.0805", \
-                        "0.050214, 0.056366, 0.071278, 0.10589, 0.19099, 0.42464, 1.0805", \
-                        "0.050103, 0.056448, 0.071183, 0.10589, 0.19098, 0.42464, 1.0805", \
-                        "0.050160, 0.056365, 0.071358, 0.10591, 0.19106, 0.42453, 1.0805", \
-                        "0.050538, 0.056894, 0.071752, 0.10655, 0.19206, 0.42528, 1.0806");
+                    values ("0.050706, 0.056892, 0.071844, 0.10653, 0.19177, 0.42499, 1.0806", \
+                        "0.050766, 0.056993, 0.071746, 0.10656, 0.19178, 0.42507, 1.0805", \
+                        "0.050720, 0.057075, 0.071951, 0.10655, 0.19181, 0.42507, 1.0806", \
+                        "0.050715, 0.057043, 0.071939, 0.10660, 0.19178, 0.42507, 1.0806", \
+                        "0.050766, 0.056988, 0.071878, 0.10664, 0.19175, 0.42497, 1.0806", \
+                        "0.050750, 0.056881, 0.072021, 0.10659, 0.19181, 0.42496, 1.0806", \
+                        "0.051151, 0.057385, 0.072396, 0.10728, 0.19278, 0.42567, 1.0807");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020897, 0.022047, 0.025016, 0.032723, 0.053136, 0.10591, 0.22933", \
-                        "0.020819, 0.021966, 0.024924, 0.032652, 0.053080, 0.10587, 0.22931", \
-                        "0.020715, 0.021846, 0.024809, 0.032565, 0.053025, 0.10585, 0.22939", \
-                        "0.020777, 0.021901, 0.024866, 0.032653, 0.053134, 0.10603, 0.22981", \
-                        "0.021786, 0.022901, 0.025854, 0.033622, 0.054136, 0.10721, 0.23156", \
-                        "0.024839, 0.025955, 0.028887, 0.036636, 0.057155, 0.11054, 0.23641", \
-                        "0.032704, 0.033793, 0.036692, 0.044395, 0.064884, 0.11877, 0.24791");
+                    values ("0.020900, 0.022054, 0.025019, 0.032732, 0.053140, 0.10592, 0.22933", \
+                        "0.020829, 0.021981, 0.024942, 0.032657, 0.053091, 0.10588, 0.22932", \
+                        "0.020726, 0.021857, 0.024825, 0.032595, 0.053041, 0.10587, 0.22940", \
+                        "0.020795, 0.021915, 0.024883, 0.032670, 0.053145, 0.10606, 0.22983", \
+                        "0.021817, 0.022931, 0.025882, 0.033657, 0.054166, 0.10723, 0.23159", \
+                        "0.024887, 0.026001, 0.028935, 0.036680, 0.057199, 0.11059, 0.23644", \
+                        "0.032765, 0.033850, 0.036747, 0.044452, 0.064942, 0.11883, 0.24795");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034923, 0.033975, 0.031342, 0.023982, 0.0037754, -0.050558, -0.19569", \
-                        "0.033950, 0.033000, 0.030372, 0.023008, 0.0028036, -0.051519, -0.19669", \
-                        "0.033087, 0.032107, 0.029468, 0.022112, 0.0018820, -0.052427, -0.19753", \
-                        "0.032422, 0.031463, 0.028813, 0.021456, 0.0012205, -0.053087, -0.19821", \
-                        "0.032058, 0.031098, 0.028449, 0.021062, 0.00084150, -0.053457, -0.19859", \
-                        "0.032397, 0.031439, 0.028776, 0.021375, 0.0011605, -0.053143, -0.19827", \
-                        "0.033409, 0.032437, 0.029776, 0.022379, 0.0021665, -0.052137, -0.19727");
+                    values ("0.035174, 0.034236, 0.031604, 0.024242, 0.0040159, -0.050294, -0.19542", \
+                        "0.034229, 0.033309, 0.030651, 0.023282, 0.0030685, -0.051232, -0.19637", \
+                        "0.033349, 0.032392, 0.029764, 0.022412, 0.0021836, -0.052140, -0.19727", \
+                        "0.032709, 0.031748, 0.029098, 0.021718, 0.0015082, -0.052797, -0.19793", \
+                        "0.032349, 0.031393, 0.028737, 0.021349, 0.0011274, -0.053164, -0.19831", \
+                        "0.032690, 0.031731, 0.029067, 0.021668, 0.0014551, -0.052847, -0.19797", \
+                        "0.033706, 0.032722, 0.030074, 0.022679, 0.0024671, -0.051836, -0.19696");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13664, 0.16468, 0.23679, 0.42428, 0.91951, 2.2392, 5.7621", \
-                        "0.14195, 0.16986, 0.24204, 0.42981, 0.92528, 2.2451, 5.7680", \
-                        "0.15365, 0.18143, 0.25375, 0.44219, 0.93845, 2.2586, 5.7817", \
-                        "0.17919, 0.20682, 0.27896, 0.46777, 0.96501, 2.2860, 5.8094", \
-                        "0.22635, 0.25385, 0.32564, 0.51430, 1.0122, 2.3341, 5.8582", \
-                        "0.31291, 0.34042, 0.41212, 0.60062, 1.0984, 2.4212, 5.9463", \
-                        "0.48736, 0.51496, 0.58619, 0.77404, 1.2717, 2.5947, 6.1208");
+                    values ("0.13696, 0.16498, 0.23710, 0.42461, 0.91987, 2.2396, 5.7625", \
+                        "0.14226, 0.17018, 0.24236, 0.43016, 0.92565, 2.2454, 5.7684", \
+                        "0.15406, 0.18182, 0.25409, 0.44255, 0.93882, 2.2590, 5.7821", \
+                        "0.17973, 0.20738, 0.27951, 0.46831, 0.96556, 2.2865, 5.8100", \
+                        "0.22726, 0.25478, 0.32655, 0.51521, 1.0131, 2.3351, 5.8591", \
+                        "0.31446, 0.34197, 0.41366, 0.60211, 1.0999, 2.4228, 5.9478", \
+                        "0.48968, 0.51729, 0.58851, 0.77634, 1.2740, 2.5971, 6.1231");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.41598, 0.42694, 0.45010, 0.49470, 0.58266, 0.77968, 1.2851", \
-                        "0.41519, 0.42617, 0.44926, 0.49393, 0.58192, 0.77898, 1.2843", \
-                        "0.42443, 0.43537, 0.45843, 0.50302, 0.59101, 0.78812, 1.2936", \
-                        "0.45786, 0.46872, 0.49172, 0.53628, 0.62429, 0.82140, 1.3268", \
-                        "0.54285, 0.55377, 0.57670, 0.62125, 0.70922, 0.90629, 1.4118", \
-                        "0.71504, 0.72599, 0.74893, 0.79340, 0.88134, 1.0784, 1.5839", \
-                        "1.0256, 1.0365, 1.0596, 1.1044, 1.1928, 1.3904, 1.8958");
+                    values ("0.41918, 0.43027, 0.45361, 0.49859, 0.58702, 0.78443, 1.2899", \
+                        "0.41857, 0.42960, 0.45292, 0.49792, 0.58640, 0.78382, 1.2893", \
+                        "0.42774, 0.43882, 0.46208, 0.50705, 0.59551, 0.79297, 1.2985", \
+                        "0.46116, 0.47218, 0.49540, 0.54031, 0.62880, 0.82627, 1.3318", \
+                        "0.54615, 0.55725, 0.58040, 0.62526, 0.71372, 0.91111, 1.4166", \
+                        "0.71831, 0.72930, 0.75246, 0.79731, 0.88572, 1.0832, 1.5887", \
+                        "1.0287, 1.0397, 1.0630, 1.1081, 1.1970, 1.3949, 1.9004");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10570, 0.13966, 0.23062, 0.47380, 1.1235, 2.8591, 7.4936", \
-                        "0.10562, 0.13972, 0.23061, 0.47377, 1.1235, 2.8591, 7.4935", \
-                        "0.10581, 0.13975, 0.23069, 0.47379, 1.1235, 2.8591, 7.4936", \
-                        "0.10576, 0.13973, 0.23055, 0.47382, 1.1236, 2.8591, 7.4936", \
-                        "0.10654, 0.14017, 0.23079, 0.47380, 1.1235, 2.8591, 7.4936", \
-                        "0.10862, 0.14197, 0.23190, 0.47449, 1.1235, 2.8591, 7.4936", \
-                        "0.11383, 0.14524, 0.23348, 0.47508, 1.1244, 2.8592, 7.4937");
+                    values ("0.10567, 0.13955, 0.23068, 0.47382, 1.1235, 2.8591, 7.4935", \
+                        "0.10576, 0.13971, 0.23068, 0.47379, 1.1235, 2.8591, 7.4936", \
+                        "0.10586, 0.13975, 0.23070, 0.47383, 1.1235, 2.8591, 7.4936", \
+                        "0.10579, 0.13959, 0.23072, 0.47382, 1.1235, 2.8591, 7.4936", \
+                        "0.10658, 0.14032, 0.23097, 0.47377, 1.1236, 2.8591, 7.4936", \
+                        "0.10859, 0.14192, 0.23183, 0.47442, 1.1236, 2.8591, 7.4936", \
+                        "0.11358, 0.14518, 0.23318, 0.47540, 1.1244, 2.8592, 7.4936");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050202, 0.056361, 0.071222, 0.10578, 0.19098, 0.42453, 1.0805", \
-                        "0.050214, 0.056408, 0.071149, 0.10581, 0.19102, 0.42461, 1.0805", \
-                        "0.050205, 0.056426, 0.071301, 0.10581, 0.19104, 0.42463, 1.0805", \
-                        "0.050214, 0.056366, 0.071278, 0.10589, 0.19099, 0.42464, 1.0805", \
-                        "0.050103, 0.056448, 0.071183, 0.10589, 0.19098, 0.42464, 1.0805", \
-                        "0.050160, 0.056365, 0.071358, 0.10591, 0.19106, 0.42453, 1.0805", \
-                        "0.050538, 0.056894, 0.071752, 0.10655, 0.19206, 0.42528, 1.0806");
+                    values ("0.050706, 0.056892, 0.071844, 0.10653, 0.19177, 0.42499, 1.0806", \
+                        "0.050766, 0.056993, 0.071746, 0.10656, 0.19178, 0.42507, 1.0805", \
+                        "0.050720, 0.057075, 0.071951, 0.10655, 0.19181, 0.42507, 1.0806", \
+                        "0.050715, 0.057043, 0.071939, 0.10660, 0.19178, 0.42507, 1.0806", \
+                        "0.050766, 0.056988, 0.071878, 0.10664, 0.19175, 0.42497, 1.0806", \
+                        "0.050750, 0.056881, 0.072021, 0.10659, 0.19181, 0.42496, 1.0806", \
+                        "0.051151, 0.057385, 0.072396, 0.10728, 0.19278, 0.42567, 1.0807");
                 }
             }
             timing () {
@@ -253,10 +253,10 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12792, 0.15488, 0.22558, 0.41179, 0.90653, 2.2260, 5.7489", \
+                    values ("0.12792, 0.15489, 0.22558, 0.41179, 0.90653, 2.2261, 5.7489", \
                         "0.13229, 0.15948, 0.23070, 0.41782, 0.91322, 2.2331, 5.7561", \
                         "0.14645, 0.17343, 0.24465, 0.43243, 0.92885, 2.2494, 5.7728", \
-                        "0.18179, 0.20842, 0.27908, 0.46660, 0.96381, 2.2855, 5.8094", \
+                        "0.18179, 0.20842, 0.27908, 0.46660, 0.96382, 2.2855, 5.8094", \
                         "0.25934, 0.28585, 0.35613, 0.54290, 1.0398, 2.3623, 5.8873", \
                         "0.41569, 0.44965, 0.52943, 0.71711, 1.2134, 2.5358, 6.0619", \
                         "0.71006, 0.76143, 0.87452, 1.1083, 1.6146, 2.9370, 6.4634");
@@ -264,11 +264,11 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022702, 0.026911, 0.037608, 0.064939, 0.13634, 0.32574, 0.83073", \
+                    values ("0.022702, 0.026911, 0.037608, 0.064939, 0.13634, 0.32575, 0.83073", \
                         "0.028491, 0.032659, 0.043325, 0.070648, 0.14205, 0.33146, 0.83639", \
                         "0.042220, 0.046335, 0.056790, 0.084043, 0.15544, 0.34481, 0.84976", \
                         "0.066212, 0.072666, 0.086833, 0.11532, 0.18658, 0.37591, 0.88083", \
-                        "0.10250, 0.11297, 0.13585, 0.18000, 0.25888, 0.44791, 0.95261", \
+                        "0.10250, 0.11298, 0.13585, 0.18000, 0.25888, 0.44791, 0.95261", \
                         "0.15394, 0.17144, 0.20929, 0.28151, 0.40577, 0.61470, 1.1185", \
                         "0.21500, 0.24524, 0.31003, 0.43153, 0.63559, 0.96137, 1.5030");
                 }
@@ -278,20 +278,20 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                     values ("0.10423, 0.13861, 0.22988, 0.47342, 1.1235, 2.8591, 7.4935", \
                         "0.10430, 0.13858, 0.23000, 0.47352, 1.1235, 2.8590, 7.4935", \
                         "0.10427, 0.13863, 0.23000, 0.47342, 1.1235, 2.8591, 7.4936", \
-                        "0.10436, 0.13860, 0.23002, 0.47354, 1.1235, 2.8591, 7.4935", \
-                        "0.10866, 0.14098, 0.22996, 0.47349, 1.1235, 2.8591, 7.4936", \
-                        "0.14155, 0.17213, 0.25068, 0.47727, 1.1236, 2.8591, 7.4935", \
-                        "0.22042, 0.25568, 0.34048, 0.54248, 1.1349, 2.8591, 7.4936");
+                        "0.10436, 0.13860, 0.23003, 0.47354, 1.1235, 2.8591, 7.4935", \
+                        "0.10866, 0.14098, 0.22996, 0.47348, 1.1235, 2.8591, 7.4936", \
+                        "0.14155, 0.17213, 0.25068, 0.47726, 1.1236, 2.8591, 7.4935", \
+                        "0.22042, 0.25568, 0.34048, 0.54248, 1.1349, 2.8591, 7.4937");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018165, 0.023071, 0.036058, 0.070700, 0.16356, 0.41200, 1.0757", \
-                        "0.017823, 0.022820, 0.035949, 0.070673, 0.16354, 0.41202, 1.0758", \
-                        "0.020235, 0.024415, 0.036241, 0.070597, 0.16357, 0.41207, 1.0760", \
-                        "0.031814, 0.036286, 0.046172, 0.074285, 0.16355, 0.41206, 1.0758", \
-                        "0.053360, 0.060188, 0.074973, 0.10386, 0.17505, 0.41210, 1.0759", \
-                        "0.094460, 0.10536, 0.12805, 0.17092, 0.24708, 0.43596, 1.0759", \
+                    values ("0.018163, 0.023070, 0.036058, 0.070700, 0.16356, 0.41201, 1.0757", \
+                        "0.017808, 0.022818, 0.035948, 0.070672, 0.16354, 0.41202, 1.0758", \
+                        "0.020234, 0.024414, 0.036241, 0.070597, 0.16357, 0.41208, 1.0760", \
+                        "0.031813, 0.036285, 0.046171, 0.074285, 0.16355, 0.41206, 1.0758", \
+                        "0.053358, 0.060182, 0.074974, 0.10386, 0.17505, 0.41210, 1.0759", \
+                        "0.094462, 0.10536, 0.12805, 0.17092, 0.24708, 0.43596, 1.0759", \
                         "0.17436, 0.19171, 0.22854, 0.29428, 0.40750, 0.60073, 1.1177");
                 }
             }
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0079211, 0.0090317, 0.011936, 0.019617, 0.039991, 0.092774, 0.21627", \
-                        "0.0077967, 0.0089144, 0.011850, 0.019561, 0.039967, 0.092772, 0.21631", \
-                        "0.0076787, 0.0087807, 0.011724, 0.019473, 0.039915, 0.092762, 0.21637", \
-                        "0.0075960, 0.0086978, 0.011605, 0.019332, 0.039818, 0.092750, 0.21653", \
-                        "0.0075374, 0.0086285, 0.011519, 0.019215, 0.039690, 0.092745, 0.21695", \
-                        "0.0075023, 0.0085841, 0.011466, 0.019143, 0.039575, 0.092801, 0.21794", \
-                        "0.0074624, 0.0085429, 0.011422, 0.019083, 0.039500, 0.093018, 0.22012");
+                    values ("0.0079211, 0.0090318, 0.011936, 0.019617, 0.039993, 0.092774, 0.21627", \
+                        "0.0077967, 0.0089144, 0.011850, 0.019561, 0.039957, 0.092772, 0.21630", \
+                        "0.0076787, 0.0087807, 0.011724, 0.019465, 0.039915, 0.092762, 0.21637", \
+                        "0.0075959, 0.0086978, 0.011605, 0.019332, 0.039823, 0.092750, 0.21653", \
+                        "0.0075374, 0.0086285, 0.011519, 0.019215, 0.039690, 0.092746, 0.21695", \
+                        "0.0075023, 0.0085841, 0.011465, 0.019143, 0.039575, 0.092801, 0.21794", \
+                        "0.0074627, 0.0085434, 0.011422, 0.019083, 0.039500, 0.093018, 0.22012");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00061730, -0.00044760, -0.0032969, -0.010918, -0.031260, -0.085596, -0.23071", \
-                        "0.00056285, -0.00051038, -0.0033486, -0.010963, -0.031307, -0.085666, -0.23076", \
-                        "0.00048628, -0.00056595, -0.0034075, -0.011011, -0.031347, -0.085677, -0.23079", \
-                        "0.00037323, -0.00066968, -0.0034885, -0.011064, -0.031382, -0.085706, -0.23083", \
-                        "0.00024068, -0.00079838, -0.0035940, -0.011141, -0.031429, -0.085728, -0.23083", \
-                        "0.00013373, -0.00091417, -0.0037163, -0.011247, -0.031493, -0.085762, -0.23085", \
-                        "0.00010641, -0.00095346, -0.0037823, -0.011343, -0.031586, -0.085820, -0.23088");
+                    values ("0.00061734, -0.00044767, -0.0032969, -0.010918, -0.031260, -0.085595, -0.23071", \
+                        "0.00056265, -0.00051039, -0.0033486, -0.010963, -0.031307, -0.085666, -0.23076", \
+                        "0.00048629, -0.00056594, -0.0034075, -0.011017, -0.031347, -0.085677, -0.23079", \
+                        "0.00037323, -0.00066968, -0.0034884, -0.011064, -0.031382, -0.085706, -0.23083", \
+                        "0.00024068, -0.00079838, -0.0035961, -0.011141, -0.031429, -0.085728, -0.23083", \
+                        "0.00013373, -0.00091460, -0.0037159, -0.011247, -0.031493, -0.085762, -0.23085", \
+                        "0.00010640, -0.00095321, -0.0037822, -0.011343, -0.031586, -0.085819, -0.23088");
                 }
             }
             timing () {
@@ -329,10 +329,10 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12792, 0.15488, 0.22558, 0.41179, 0.90653, 2.2260, 5.7489", \
+                    values ("0.12792, 0.15489, 0.22558, 0.41179, 0.90653, 2.2261, 5.7489", \
                         "0.13229, 0.15948, 0.23070, 0.41782, 0.91322, 2.2331, 5.7561", \
                         "0.14645, 0.17343, 0.24465, 0.43243, 0.92885, 2.2494, 5.7728", \
-                        "0.18179, 0.20842, 0.27908, 0.46660, 0.96381, 2.2855, 5.8094", \
+                        "0.18179, 0.20842, 0.27908, 0.46660, 0.96382, 2.2855, 5.8094", \
                         "0.25934, 0.28585, 0.35613, 0.54290, 1.0398, 2.3623, 5.8873", \
                         "0.41569, 0.44965, 0.52943, 0.71711, 1.2134, 2.5358, 6.0619", \
                         "0.71006, 0.76143, 0.87452, 1.1083, 1.6146, 2.9370, 6.4634");
@@ -340,11 +340,11 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022702, 0.026911, 0.037608, 0.064939, 0.13634, 0.32574, 0.83073", \
+                    values ("0.022702, 0.026911, 0.037608, 0.064939, 0.13634, 0.32575, 0.83073", \
                         "0.028491, 0.032659, 0.043325, 0.070648, 0.14205, 0.33146, 0.83639", \
                         "0.042220, 0.046335, 0.056790, 0.084043, 0.15544, 0.34481, 0.84976", \
                         "0.066212, 0.072666, 0.086833, 0.11532, 0.18658, 0.37591, 0.88083", \
-                        "0.10250, 0.11297, 0.13585, 0.18000, 0.25888, 0.44791, 0.95261", \
+                        "0.10250, 0.11298, 0.13585, 0.18000, 0.25888, 0.44791, 0.95261", \
                         "0.15394, 0.17144, 0.20929, 0.28151, 0.40577, 0.61470, 1.1185", \
                         "0.21500, 0.24524, 0.31003, 0.43153, 0.63559, 0.96137, 1.5030");
                 }
@@ -354,20 +354,20 @@ library ("gatelabs__lsiso_1__ss_027C_1v60") {
                     values ("0.10423, 0.13861, 0.22988, 0.47342, 1.1235, 2.8591, 7.4935", \
                         "0.10430, 0.13858, 0.23000, 0.47352, 1.1235, 2.8590, 7.4935", \
                         "0.10427, 0.13863, 0.23000, 0.47342, 1.1235, 2.8591, 7.4936", \
-                        "0.10436, 0.13860, 0.23002, 0.47354, 1.1235, 2.8591, 7.4935", \
-                        "0.10866, 0.14098, 0.22996, 0.47349, 1.1235, 2.8591, 7.4936", \
-                        "0.14155, 0.17213, 0.25068, 0.47727, 1.1236, 2.8591, 7.4935", \
-                        "0.22042, 0.25568, 0.34048, 0.54248, 1.1349, 2.8591, 7.4936");
+                        "0.10436, 0.13860, 0.23003, 0.47354, 1.1235, 2.8591, 7.4935", \
+                        "0.10866, 0.14098, 0.22996, 0.47348, 1.1235, 2.8591, 7.4936", \
+                        "0.14155, 0.17213, 0.25068, 0.47726, 1.1236, 2.8591, 7.4935", \
+                        "0.22042, 0.25568, 0.34048, 0.54248, 1.1349, 2.8591, 7.4937");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018165, 0.023071, 0.036058, 0.070700, 0.16356, 0.41200, 1.0757", \
-                        "0.017823, 0.022820, 0.035949, 0.070673, 0.16354, 0.41202, 1.0758", \
-                        "0.020235, 0.024415, 0.036241, 0.070597, 0.16357, 0.41207, 1.0760", \
-                        "0.031814, 0.036286, 0.046172, 0.074285, 0.16355, 0.41206, 1.0758", \
-                        "0.053360, 0.060188, 0.074973, 0.10386, 0.17505, 0.41210, 1.0759", \
-                        "0.094460, 0.10536, 0.12805, 0.17092, 0.24708, 0.43596, 1.0759", \
+                    values ("0.018163, 0.023070, 0.036058, 0.070700, 0.16356, 0.41201, 1.0757", \
+                        "0.017808, 0.022818, 0.035948, 0.070672, 0.16354, 0.41202, 1.0758", \
+                        "0.020234, 0.024414, 0.036241, 0.070597, 0.16357, 0.41208, 1.0760", \
+                        "0.031813, 0.036285, 0.046171, 0.074285, 0.16355, 0.41206, 1.0758", \
+                        "0.053358, 0.060182, 0.074974, 0.10386, 0.17505, 0.41210, 1.0759", \
+                        "0.094462, 0.10536, 0.12805, 0.17092, 0.24708, 0.43596, 1.0759", \
                         "0.17436, 0.19171, 0.22854, 0.29428, 0.40750, 0.60073, 1.1177");
                 }
             }

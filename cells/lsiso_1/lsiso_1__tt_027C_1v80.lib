@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0047383;
-            rise_capacitance : 0.0047371;
-            fall_capacitance : 0.0047395;
+            capacitance : 0.0047198;
+            rise_capacitance : 0.0047201;
+            fall_capacitance : 0.0047194;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -128,46 +128,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079818, 0.096323, 0.13834, 0.24678, 0.53197, 1.2912, 3.3175", \
-                        "0.084202, 0.10062, 0.14263, 0.25135, 0.53686, 1.2962, 3.3227", \
-                        "0.093727, 0.10996, 0.15196, 0.26103, 0.54715, 1.3069, 3.3335", \
-                        "0.11028, 0.12638, 0.16812, 0.27721, 0.56387, 1.3243, 3.3512", \
-                        "0.13637, 0.15245, 0.19398, 0.30285, 0.58968, 1.3507, 3.3782", \
-                        "0.17863, 0.19466, 0.23578, 0.34404, 0.63076, 1.3921, 3.4203", \
-                        "0.25407, 0.27054, 0.31107, 0.41815, 0.70375, 1.4652, 3.4938");
+                    values ("0.079988, 0.096516, 0.13855, 0.24698, 0.53220, 1.2915, 3.3178", \
+                        "0.084436, 0.10084, 0.14284, 0.25155, 0.53709, 1.2965, 3.3229", \
+                        "0.093991, 0.11030, 0.15225, 0.26133, 0.54745, 1.3073, 3.3339", \
+                        "0.11077, 0.12688, 0.16860, 0.27764, 0.56436, 1.3248, 3.3517", \
+                        "0.13717, 0.15324, 0.19477, 0.30359, 0.59046, 1.3515, 3.3790", \
+                        "0.17989, 0.19593, 0.23702, 0.34529, 0.63202, 1.3934, 3.4215", \
+                        "0.25587, 0.27235, 0.31290, 0.41995, 0.70549, 1.4669, 3.4956");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23453, 0.24206, 0.25800, 0.28910, 0.35129, 0.49281, 0.85851", \
-                        "0.23545, 0.24295, 0.25885, 0.28996, 0.35215, 0.49373, 0.85940", \
-                        "0.24567, 0.25317, 0.26903, 0.30009, 0.36230, 0.50387, 0.86957", \
-                        "0.27555, 0.28302, 0.29886, 0.32991, 0.39211, 0.53364, 0.89935", \
-                        "0.33356, 0.34103, 0.35686, 0.38788, 0.45009, 0.59166, 0.95742", \
-                        "0.42818, 0.43568, 0.45161, 0.48287, 0.54553, 0.68742, 1.0530", \
-                        "0.58703, 0.59454, 0.61042, 0.64157, 0.70398, 0.84607, 1.2129");
+                    values ("0.23621, 0.24382, 0.25991, 0.29124, 0.35374, 0.49551, 0.86119", \
+                        "0.23719, 0.24475, 0.26080, 0.29213, 0.35464, 0.49642, 0.86205", \
+                        "0.24740, 0.25498, 0.27097, 0.30227, 0.36478, 0.50654, 0.87225", \
+                        "0.27727, 0.28481, 0.30079, 0.33208, 0.39458, 0.53636, 0.90209", \
+                        "0.33520, 0.34274, 0.35870, 0.38998, 0.45250, 0.59428, 0.96009", \
+                        "0.42979, 0.43735, 0.45341, 0.48490, 0.54785, 0.68994, 1.0556", \
+                        "0.58848, 0.59605, 0.61208, 0.64347, 0.70620, 0.84850, 1.2154");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064270, 0.084732, 0.13939, 0.28553, 0.67628, 1.7199, 4.5071", \
-                        "0.064318, 0.084760, 0.13939, 0.28542, 0.67628, 1.7200, 4.5071", \
-                        "0.064355, 0.084801, 0.13933, 0.28549, 0.67628, 1.7200, 4.5070", \
-                        "0.064668, 0.085015, 0.13943, 0.28555, 0.67630, 1.7200, 4.5070", \
-                        "0.065807, 0.085966, 0.14030, 0.28582, 0.67617, 1.7200, 4.5070", \
-                        "0.069646, 0.088371, 0.14113, 0.28647, 0.67674, 1.7200, 4.5070", \
-                        "0.081476, 0.096616, 0.14389, 0.28674, 0.67709, 1.7205, 4.5070");
+                    values ("0.064288, 0.084722, 0.13938, 0.28553, 0.67628, 1.7199, 4.5071", \
+                        "0.064312, 0.084767, 0.13941, 0.28556, 0.67615, 1.7199, 4.5071", \
+                        "0.064318, 0.084735, 0.13937, 0.28558, 0.67627, 1.7200, 4.5070", \
+                        "0.064695, 0.084946, 0.13934, 0.28558, 0.67625, 1.7199, 4.5071", \
+                        "0.065771, 0.085966, 0.14005, 0.28577, 0.67627, 1.7200, 4.5071", \
+                        "0.069695, 0.088387, 0.14109, 0.28646, 0.67674, 1.7199, 4.5071", \
+                        "0.081483, 0.096572, 0.14384, 0.28682, 0.67717, 1.7205, 4.5070");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032580, 0.037185, 0.047859, 0.072842, 0.13467, 0.30495, 0.78116", \
-                        "0.032605, 0.037176, 0.047879, 0.072848, 0.13468, 0.30499, 0.78117", \
-                        "0.032599, 0.037231, 0.047852, 0.072889, 0.13472, 0.30502, 0.78119", \
-                        "0.032594, 0.037237, 0.047868, 0.072883, 0.13469, 0.30496, 0.78116", \
-                        "0.032658, 0.037252, 0.047952, 0.072901, 0.13469, 0.30497, 0.78117", \
-                        "0.032955, 0.037595, 0.048354, 0.073508, 0.13547, 0.30534, 0.78114", \
-                        "0.032783, 0.037397, 0.048167, 0.073227, 0.13521, 0.30600, 0.78257");
+                    values ("0.032865, 0.037509, 0.048255, 0.073275, 0.13514, 0.30526, 0.78114", \
+                        "0.032943, 0.037536, 0.048235, 0.073347, 0.13516, 0.30528, 0.78109", \
+                        "0.032881, 0.037472, 0.048300, 0.073329, 0.13516, 0.30522, 0.78113", \
+                        "0.032942, 0.037501, 0.048273, 0.073349, 0.13517, 0.30523, 0.78118", \
+                        "0.032902, 0.037599, 0.048303, 0.073346, 0.13517, 0.30522, 0.78122", \
+                        "0.033253, 0.037887, 0.048754, 0.073975, 0.13592, 0.30554, 0.78118", \
+                        "0.033110, 0.037776, 0.048564, 0.073700, 0.13566, 0.30625, 0.78261");
                 }
             }
             internal_power () {
@@ -175,24 +175,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026073, 0.027564, 0.031357, 0.041159, 0.067025, 0.13580, 0.31777", \
-                        "0.025985, 0.027461, 0.031252, 0.041091, 0.066979, 0.13577, 0.31773", \
-                        "0.025973, 0.027423, 0.031217, 0.041101, 0.067023, 0.13586, 0.31786", \
-                        "0.026682, 0.028106, 0.031871, 0.041747, 0.067736, 0.13663, 0.31871", \
-                        "0.029176, 0.030583, 0.034303, 0.044142, 0.070165, 0.13913, 0.32135", \
-                        "0.035473, 0.036841, 0.040516, 0.050286, 0.076278, 0.14529, 0.32780", \
-                        "0.050481, 0.051784, 0.055352, 0.065024, 0.090913, 0.15995, 0.34292");
+                    values ("0.026072, 0.027560, 0.031356, 0.041159, 0.067018, 0.13581, 0.31778", \
+                        "0.025988, 0.027460, 0.031254, 0.041089, 0.066977, 0.13577, 0.31773", \
+                        "0.025982, 0.027432, 0.031215, 0.041077, 0.067032, 0.13587, 0.31787", \
+                        "0.026692, 0.028121, 0.031884, 0.041740, 0.067748, 0.13664, 0.31870", \
+                        "0.029199, 0.030608, 0.034329, 0.044169, 0.070188, 0.13916, 0.32138", \
+                        "0.035518, 0.036888, 0.040562, 0.050336, 0.076327, 0.14534, 0.32785", \
+                        "0.050552, 0.051854, 0.055424, 0.065095, 0.090988, 0.16002, 0.34298");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044887, 0.043685, 0.040378, 0.031064, 0.0055023, -0.063256, -0.24705", \
-                        "0.043634, 0.042404, 0.039074, 0.029772, 0.0042194, -0.064516, -0.24838", \
-                        "0.042650, 0.041425, 0.038085, 0.028761, 0.0031934, -0.065515, -0.24917", \
-                        "0.042173, 0.040952, 0.037593, 0.028255, 0.0026930, -0.066012, -0.24969", \
-                        "0.042583, 0.041354, 0.037989, 0.028644, 0.0030962, -0.065607, -0.24926", \
-                        "0.043903, 0.042666, 0.039297, 0.029945, 0.0043895, -0.064302, -0.24795", \
-                        "0.047005, 0.045754, 0.042393, 0.033048, 0.0074805, -0.061213, -0.24484");
+                    values ("0.045275, 0.044064, 0.040755, 0.031451, 0.0058727, -0.062842, -0.24631", \
+                        "0.044009, 0.042794, 0.039461, 0.030161, 0.0045909, -0.064124, -0.24797", \
+                        "0.043032, 0.041820, 0.038471, 0.029135, 0.0035828, -0.065123, -0.24896", \
+                        "0.042569, 0.041342, 0.037982, 0.028645, 0.0030948, -0.065618, -0.24930", \
+                        "0.042972, 0.041743, 0.038383, 0.029035, 0.0034906, -0.065212, -0.24886", \
+                        "0.044297, 0.043060, 0.039686, 0.030337, 0.0047846, -0.063903, -0.24754", \
+                        "0.047391, 0.046139, 0.042777, 0.033432, 0.0078677, -0.060826, -0.24445");
                 }
             }
             timing () {
@@ -204,46 +204,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079818, 0.096323, 0.13834, 0.24678, 0.53197, 1.2912, 3.3175", \
-                        "0.084202, 0.10062, 0.14263, 0.25135, 0.53686, 1.2962, 3.3227", \
-                        "0.093727, 0.10996, 0.15196, 0.26103, 0.54715, 1.3069, 3.3335", \
-                        "0.11028, 0.12638, 0.16812, 0.27721, 0.56387, 1.3243, 3.3512", \
-                        "0.13637, 0.15245, 0.19398, 0.30285, 0.58968, 1.3507, 3.3782", \
-                        "0.17863, 0.19466, 0.23578, 0.34404, 0.63076, 1.3921, 3.4203", \
-                        "0.25407, 0.27054, 0.31107, 0.41815, 0.70375, 1.4652, 3.4938");
+                    values ("0.079988, 0.096516, 0.13855, 0.24698, 0.53220, 1.2915, 3.3178", \
+                        "0.084436, 0.10084, 0.14284, 0.25155, 0.53709, 1.2965, 3.3229", \
+                        "0.093991, 0.11030, 0.15225, 0.26133, 0.54745, 1.3073, 3.3339", \
+                        "0.11077, 0.12688, 0.16860, 0.27764, 0.56436, 1.3248, 3.3517", \
+                        "0.13717, 0.15324, 0.19477, 0.30359, 0.59046, 1.3515, 3.3790", \
+                        "0.17989, 0.19593, 0.23702, 0.34529, 0.63202, 1.3934, 3.4215", \
+                        "0.25587, 0.27235, 0.31290, 0.41995, 0.70549, 1.4669, 3.4956");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23453, 0.24206, 0.25800, 0.28910, 0.35129, 0.49281, 0.85851", \
-                        "0.23545, 0.24295, 0.25885, 0.28996, 0.35215, 0.49373, 0.85940", \
-                        "0.24567, 0.25317, 0.26903, 0.30009, 0.36230, 0.50387, 0.86957", \
-                        "0.27555, 0.28302, 0.29886, 0.32991, 0.39211, 0.53364, 0.89935", \
-                        "0.33356, 0.34103, 0.35686, 0.38788, 0.45009, 0.59166, 0.95742", \
-                        "0.42818, 0.43568, 0.45161, 0.48287, 0.54553, 0.68742, 1.0530", \
-                        "0.58703, 0.59454, 0.61042, 0.64157, 0.70398, 0.84607, 1.2129");
+                    values ("0.23621, 0.24382, 0.25991, 0.29124, 0.35374, 0.49551, 0.86119", \
+                        "0.23719, 0.24475, 0.26080, 0.29213, 0.35464, 0.49642, 0.86205", \
+                        "0.24740, 0.25498, 0.27097, 0.30227, 0.36478, 0.50654, 0.87225", \
+                        "0.27727, 0.28481, 0.30079, 0.33208, 0.39458, 0.53636, 0.90209", \
+                        "0.33520, 0.34274, 0.35870, 0.38998, 0.45250, 0.59428, 0.96009", \
+                        "0.42979, 0.43735, 0.45341, 0.48490, 0.54785, 0.68994, 1.0556", \
+                        "0.58848, 0.59605, 0.61208, 0.64347, 0.70620, 0.84850, 1.2154");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064270, 0.084732, 0.13939, 0.28553, 0.67628, 1.7199, 4.5071", \
-                        "0.064318, 0.084760, 0.13939, 0.28542, 0.67628, 1.7200, 4.5071", \
-                        "0.064355, 0.084801, 0.13933, 0.28549, 0.67628, 1.7200, 4.5070", \
-                        "0.064668, 0.085015, 0.13943, 0.28555, 0.67630, 1.7200, 4.5070", \
-                        "0.065807, 0.085966, 0.14030, 0.28582, 0.67617, 1.7200, 4.5070", \
-                        "0.069646, 0.088371, 0.14113, 0.28647, 0.67674, 1.7200, 4.5070", \
-                        "0.081476, 0.096616, 0.14389, 0.28674, 0.67709, 1.7205, 4.5070");
+                    values ("0.064288, 0.084722, 0.13938, 0.28553, 0.67628, 1.7199, 4.5071", \
+                        "0.064312, 0.084767, 0.13941, 0.28556, 0.67615, 1.7199, 4.5071", \
+                        "0.064318, 0.084735, 0.13937, 0.28558, 0.67627, 1.7200, 4.5070", \
+                        "0.064695, 0.084946, 0.13934, 0.28558, 0.67625, 1.7199, 4.5071", \
+                        "0.065771, 0.085966, 0.14005, 0.28577, 0.67627, 1.7200, 4.5071", \
+                        "0.069695, 0.088387, 0.14109, 0.28646, 0.67674, 1.7199, 4.5071", \
+                        "0.081483, 0.096572, 0.14384, 0.28682, 0.67717, 1.7205, 4.5070");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032580, 0.037185, 0.047859, 0.072842, 0.13467, 0.30495, 0.78116", \
-                        "0.032605, 0.037176, 0.047879, 0.072848, 0.13468, 0.30499, 0.78117", \
-                        "0.032599, 0.037231, 0.047852, 0.072889, 0.13472, 0.30502, 0.78119", \
-                        "0.032594, 0.037237, 0.047868, 0.072883, 0.13469, 0.30496, 0.78116", \
-                        "0.032658, 0.037252, 0.047952, 0.072901, 0.13469, 0.30497, 0.78117", \
-                        "0.032955, 0.037595, 0.048354, 0.073508, 0.13547, 0.30534, 0.78114", \
-                        "0.032783, 0.037397, 0.048167, 0.073227, 0.13521, 0.30600, 0.78257");
+                    values ("0.032865, 0.037509, 0.048255, 0.073275, 0.13514, 0.30526, 0.78114", \
+                        "0.032943, 0.037536, 0.048235, 0.073347, 0.13516, 0.30528, 0.78109", \
+                        "0.032881, 0.037472, 0.048300, 0.073329, 0.13516, 0.30522, 0.78113", \
+                        "0.032942, 0.037501, 0.048273, 0.073349, 0.13517, 0.30523, 0.78118", \
+                        "0.032902, 0.037599, 0.048303, 0.073346, 0.13517, 0.30522, 0.78122", \
+                        "0.033253, 0.037887, 0.048754, 0.073975, 0.13592, 0.30554, 0.78118", \
+                        "0.033110, 0.037776, 0.048564, 0.073700, 0.13566, 0.30625, 0.78261");
                 }
             }
             timing () {
@@ -253,9 +253,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074224, 0.089982, 0.13109, 0.23864, 0.52353, 1.2826, 3.3090", \
-                        "0.078592, 0.094308, 0.13559, 0.24373, 0.52917, 1.2886, 3.3151", \
-                        "0.090808, 0.10628, 0.14726, 0.25548, 0.54158, 1.3016, 3.3284", \
+                    values ("0.074215, 0.089982, 0.13112, 0.23864, 0.52353, 1.2826, 3.3090", \
+                        "0.078593, 0.094310, 0.13559, 0.24373, 0.52917, 1.2886, 3.3151", \
+                        "0.090808, 0.10628, 0.14726, 0.25548, 0.54158, 1.3016, 3.3285", \
                         "0.11768, 0.13302, 0.17371, 0.28149, 0.56771, 1.3285, 3.3559", \
                         "0.16811, 0.18747, 0.23316, 0.34117, 0.62700, 1.3881, 3.4162", \
                         "0.25223, 0.28074, 0.34358, 0.47462, 0.76485, 1.5259, 3.5546", \
@@ -264,33 +264,33 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017314, 0.020424, 0.028265, 0.048145, 0.099891, 0.23702, 0.60245", \
+                    values ("0.017314, 0.020424, 0.028265, 0.048145, 0.099890, 0.23701, 0.60245", \
                         "0.022315, 0.025329, 0.033101, 0.052970, 0.10472, 0.24185, 0.60733", \
-                        "0.032397, 0.036228, 0.044679, 0.064359, 0.11609, 0.25319, 0.61867", \
-                        "0.045513, 0.051462, 0.064552, 0.090356, 0.14259, 0.27958, 0.64496", \
+                        "0.032397, 0.036227, 0.044679, 0.064359, 0.11609, 0.25318, 0.61867", \
+                        "0.045512, 0.051462, 0.064552, 0.090356, 0.14259, 0.27958, 0.64496", \
                         "0.059137, 0.068462, 0.089185, 0.12973, 0.20197, 0.34083, 0.70582", \
-                        "0.064232, 0.078969, 0.11188, 0.17641, 0.29019, 0.47979, 0.84706", \
+                        "0.064231, 0.078969, 0.11188, 0.17641, 0.29019, 0.47979, 0.84706", \
                         "0.034342, 0.057673, 0.10987, 0.21286, 0.39411, 0.69249, 1.1732");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063161, 0.083820, 0.13884, 0.28540, 0.67620, 1.7199, 4.5072", \
+                    values ("0.063167, 0.083820, 0.13884, 0.28540, 0.67620, 1.7199, 4.5072", \
                         "0.063159, 0.083825, 0.13885, 0.28520, 0.67626, 1.7200, 4.5070", \
-                        "0.063187, 0.083825, 0.13883, 0.28522, 0.67617, 1.7199, 4.5071", \
+                        "0.063187, 0.083824, 0.13883, 0.28522, 0.67616, 1.7199, 4.5071", \
                         "0.065794, 0.085198, 0.13892, 0.28520, 0.67616, 1.7199, 4.5072", \
                         "0.084767, 0.10243, 0.14952, 0.28704, 0.67619, 1.7200, 4.5072", \
-                        "0.12770, 0.14817, 0.19747, 0.31955, 0.68137, 1.7199, 4.5072", \
+                        "0.12770, 0.14817, 0.19747, 0.31955, 0.68139, 1.7199, 4.5072", \
                         "0.21030, 0.23622, 0.29740, 0.43400, 0.75799, 1.7281, 4.5070");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013500, 0.017135, 0.026605, 0.051747, 0.11901, 0.29905, 0.77976", \
-                        "0.013760, 0.017114, 0.026453, 0.051715, 0.11901, 0.29905, 0.77984", \
-                        "0.019245, 0.021954, 0.029274, 0.052123, 0.11902, 0.29904, 0.77985", \
-                        "0.030838, 0.034964, 0.043927, 0.062775, 0.12091, 0.29908, 0.77983", \
-                        "0.051698, 0.057959, 0.071561, 0.097989, 0.14816, 0.30291, 0.77992", \
+                    values ("0.013499, 0.017133, 0.026604, 0.051746, 0.11901, 0.29902, 0.77977", \
+                        "0.013759, 0.017114, 0.026453, 0.051715, 0.11901, 0.29905, 0.77984", \
+                        "0.019244, 0.021955, 0.029271, 0.052123, 0.11902, 0.29903, 0.77985", \
+                        "0.030837, 0.034964, 0.043927, 0.062775, 0.12091, 0.29908, 0.77983", \
+                        "0.051698, 0.057963, 0.071560, 0.097989, 0.14817, 0.30291, 0.77992", \
                         "0.088568, 0.099054, 0.12037, 0.16085, 0.23166, 0.36241, 0.78505", \
                         "0.15543, 0.17189, 0.20680, 0.27038, 0.37888, 0.56094, 0.90602");
                 }
@@ -300,24 +300,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010261, 0.011681, 0.015406, 0.025149, 0.050989, 0.11974, 0.30171", \
+                    values ("0.010261, 0.011681, 0.015405, 0.025149, 0.050989, 0.11974, 0.30171", \
                         "0.010089, 0.011497, 0.015224, 0.025040, 0.050928, 0.11972, 0.30171", \
-                        "0.0099395, 0.011339, 0.015046, 0.024874, 0.050829, 0.11967, 0.30170", \
+                        "0.0099395, 0.011339, 0.015046, 0.024874, 0.050816, 0.11967, 0.30170", \
                         "0.0098510, 0.011234, 0.014913, 0.024676, 0.050645, 0.11957, 0.30166", \
-                        "0.0097860, 0.011160, 0.014819, 0.024544, 0.050458, 0.11941, 0.30166", \
-                        "0.0098021, 0.011163, 0.014794, 0.024477, 0.050334, 0.11924, 0.30166", \
-                        "0.010437, 0.011716, 0.015216, 0.024742, 0.050430, 0.11921, 0.30180");
+                        "0.0097860, 0.011160, 0.014819, 0.024545, 0.050458, 0.11941, 0.30166", \
+                        "0.0098021, 0.011163, 0.014794, 0.024476, 0.050333, 0.11924, 0.30166", \
+                        "0.010438, 0.011716, 0.015216, 0.024742, 0.050430, 0.11921, 0.30180");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00067507, -0.00066784, -0.0042712, -0.013924, -0.039670, -0.10845, -0.29211", \
-                        "0.00055456, -0.00076705, -0.0043663, -0.013995, -0.039739, -0.10854, -0.29219", \
-                        "0.00042002, -0.00090649, -0.0044793, -0.014073, -0.039784, -0.10858, -0.29228", \
+                    values ("0.00067512, -0.00066781, -0.0042712, -0.013924, -0.039670, -0.10844, -0.29211", \
+                        "0.00055459, -0.00076699, -0.0043663, -0.013995, -0.039739, -0.10854, -0.29219", \
+                        "0.00042002, -0.00090637, -0.0044793, -0.014073, -0.039784, -0.10858, -0.29228", \
                         "0.00025368, -0.0010558, -0.0046054, -0.014165, -0.039851, -0.10858, -0.29225", \
-                        "0.00018500, -0.0011473, -0.0047108, -0.014262, -0.039915, -0.10862, -0.29226", \
-                        "0.00045848, -0.00091775, -0.0045623, -0.014215, -0.039919, -0.10863, -0.29227", \
-                        "0.0016187, 0.00017304, -0.0036248, -0.013544, -0.039551, -0.10846, -0.29218");
+                        "0.00018500, -0.0011472, -0.0047098, -0.014262, -0.039915, -0.10862, -0.29226", \
+                        "0.00045847, -0.00091775, -0.0045619, -0.014216, -0.039919, -0.10863, -0.29227", \
+                        "0.0016187, 0.00017328, -0.0036246, -0.013544, -0.039551, -0.10846, -0.29218");
                 }
             }
             timing () {
@@ -329,9 +329,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074224, 0.089982, 0.13109, 0.23864, 0.52353, 1.2826, 3.3090", \
-                        "0.078592, 0.094308, 0.13559, 0.24373, 0.52917, 1.2886, 3.3151", \
-                        "0.090808, 0.10628, 0.14726, 0.25548, 0.54158, 1.3016, 3.3284", \
+                    values ("0.074215, 0.089982, 0.13112, 0.23864, 0.52353, 1.2826, 3.3090", \
+                        "0.078593, 0.094310, 0.13559, 0.24373, 0.52917, 1.2886, 3.3151", \
+                        "0.090808, 0.10628, 0.14726, 0.25548, 0.54158, 1.3016, 3.3285", \
                         "0.11768, 0.13302, 0.17371, 0.28149, 0.56771, 1.3285, 3.3559", \
                         "0.16811, 0.18747, 0.23316, 0.34117, 0.62700, 1.3881, 3.4162", \
                         "0.25223, 0.28074, 0.34358, 0.47462, 0.76485, 1.5259, 3.5546", \
@@ -340,33 +340,33 @@ library ("gatelabs__lsiso_1__tt_027C_1v80") {
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017314, 0.020424, 0.028265, 0.048145, 0.099891, 0.23702, 0.60245", \
+                    values ("0.017314, 0.020424, 0.028265, 0.048145, 0.099890, 0.23701, 0.60245", \
                         "0.022315, 0.025329, 0.033101, 0.052970, 0.10472, 0.24185, 0.60733", \
-                        "0.032397, 0.036228, 0.044679, 0.064359, 0.11609, 0.25319, 0.61867", \
-                        "0.045513, 0.051462, 0.064552, 0.090356, 0.14259, 0.27958, 0.64496", \
+                        "0.032397, 0.036227, 0.044679, 0.064359, 0.11609, 0.25318, 0.61867", \
+                        "0.045512, 0.051462, 0.064552, 0.090356, 0.14259, 0.27958, 0.64496", \
                         "0.059137, 0.068462, 0.089185, 0.12973, 0.20197, 0.34083, 0.70582", \
-                        "0.064232, 0.078969, 0.11188, 0.17641, 0.29019, 0.47979, 0.84706", \
+                        "0.064231, 0.078969, 0.11188, 0.17641, 0.29019, 0.47979, 0.84706", \
                         "0.034342, 0.057673, 0.10987, 0.21286, 0.39411, 0.69249, 1.1732");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063161, 0.083820, 0.13884, 0.28540, 0.67620, 1.7199, 4.5072", \
+                    values ("0.063167, 0.083820, 0.13884, 0.28540, 0.67620, 1.7199, 4.5072", \
                         "0.063159, 0.083825, 0.13885, 0.28520, 0.67626, 1.7200, 4.5070", \
-                        "0.063187, 0.083825, 0.13883, 0.28522, 0.67617, 1.7199, 4.5071", \
+                        "0.063187, 0.083824, 0.13883, 0.28522, 0.67616, 1.7199, 4.5071", \
                         "0.065794, 0.085198, 0.13892, 0.28520, 0.67616, 1.7199, 4.5072", \
                         "0.084767, 0.10243, 0.14952, 0.28704, 0.67619, 1.7200, 4.5072", \
-                        "0.12770, 0.14817, 0.19747, 0.31955, 0.68137, 1.7199, 4.5072", \
+                        "0.12770, 0.14817, 0.19747, 0.31955, 0.68139, 1.7199, 4.5072", \
                         "0.21030, 0.23622, 0.29740, 0.43400, 0.75799, 1.7281, 4.5070");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013500, 0.017135, 0.026605, 0.051747, 0.11901, 0.29905, 0.77976", \
-                        "0.013760, 0.017114, 0.026453, 0.051715, 0.11901, 0.29905, 0.77984", \
-                        "0.019245, 0.021954, 0.029274, 0.052123, 0.11902, 0.29904, 0.77985", \
-                        "0.030838, 0.034964, 0.043927, 0.062775, 0.12091, 0.29908, 0.77983", \
-                        "0.051698, 0.057959, 0.071561, 0.097989, 0.14816, 0.30291, 0.77992", \
+                    values ("0.013499, 0.017133, 0.026604, 0.051746, 0.11901, 0.29902, 0.77977", \
+                        "0.013759, 0.017114, 0.026453, 0.051715, 0.11901, 0.29905, 0.77984", \
+                        "0.019244, 0.021955, 0.029271, 0.052123, 0.11902, 0.29903, 0.77985", \
+                        "0.030837, 0.034964, 0.043927, 0.062775, 0.12091, 0.29908, 0.77983", \
+                        "0.051698, 0.057963, 0.071560, 0.097989, 0.14817, 0.30291, 0.77992", \
                         "0.088568, 0.099054, 0.12037, 0.16085, 0.23166, 0.36241, 0.78505", \
                         "0.15543, 0.17189, 0.20680, 0.27038, 0.37888, 0.56094, 0.90602");
                 }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_027C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0049058;
-            rise_capacitance : 0.0049076;
-            fall_capacitance : 0.0049041;
+            capacitance : 0.0048876;
+            rise_capacitance : 0.0048878;
+            fall_capacitance : 0.0048874;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035047, 0.041937, 0.059382, 0.10310, 0.21705, 0.51966, 1.3274", \
-                        "0.039181, 0.045973, 0.063355, 0.10718, 0.22123, 0.52407, 1.3318", \
-                        "0.046481, 0.053170, 0.070385, 0.11421, 0.22856, 0.53143, 1.3393", \
-                        "0.055603, 0.062357, 0.079575, 0.12341, 0.23782, 0.54099, 1.3490", \
-                        "0.064522, 0.071915, 0.089397, 0.13296, 0.24733, 0.55071, 1.3589", \
-                        "0.065802, 0.075277, 0.094887, 0.13824, 0.25180, 0.55506, 1.3634", \
-                        "0.043311, 0.054937, 0.078498, 0.12278, 0.23474, 0.53690, 1.3451");
+                    values ("0.035224, 0.042120, 0.059565, 0.10328, 0.21717, 0.51984, 1.3277", \
+                        "0.039378, 0.046172, 0.063539, 0.10737, 0.22143, 0.52422, 1.3321", \
+                        "0.046772, 0.053463, 0.070671, 0.11450, 0.22883, 0.53176, 1.3396", \
+                        "0.056051, 0.062811, 0.080025, 0.12382, 0.23818, 0.54134, 1.3494", \
+                        "0.065173, 0.072590, 0.090069, 0.13361, 0.24798, 0.55137, 1.3596", \
+                        "0.066714, 0.076222, 0.095848, 0.13918, 0.25273, 0.55600, 1.3643", \
+                        "0.044506, 0.056129, 0.079724, 0.12403, 0.23602, 0.53815, 1.3463");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16041, 0.16635, 0.17895, 0.20354, 0.25211, 0.36208, 0.64669", \
-                        "0.16149, 0.16740, 0.17998, 0.20453, 0.25309, 0.36310, 0.64773", \
-                        "0.17056, 0.17648, 0.18903, 0.21357, 0.26212, 0.37213, 0.65677", \
-                        "0.19256, 0.19846, 0.21102, 0.23554, 0.28409, 0.39410, 0.67870", \
-                        "0.22821, 0.23418, 0.24683, 0.27143, 0.32004, 0.43006, 0.71468", \
-                        "0.28743, 0.29335, 0.30596, 0.33062, 0.37947, 0.49007, 0.77525", \
-                        "0.40861, 0.41471, 0.42771, 0.45311, 0.50308, 0.61462, 0.90036");
+                    values ("0.16155, 0.16751, 0.18021, 0.20497, 0.25378, 0.36395, 0.64860", \
+                        "0.16261, 0.16857, 0.18124, 0.20597, 0.25478, 0.36496, 0.64956", \
+                        "0.17166, 0.17764, 0.19030, 0.21500, 0.26380, 0.37397, 0.65856", \
+                        "0.19362, 0.19958, 0.21223, 0.23694, 0.28573, 0.39591, 0.68050", \
+                        "0.22924, 0.23526, 0.24798, 0.27276, 0.32161, 0.43182, 0.71637", \
+                        "0.28845, 0.29444, 0.30715, 0.33197, 0.38105, 0.49182, 0.77686", \
+                        "0.40965, 0.41581, 0.42890, 0.45448, 0.50467, 0.61637, 0.90207");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020237, 0.028941, 0.051660, 0.11178, 0.27313, 0.70471, 1.8580", \
-                        "0.020271, 0.028960, 0.051695, 0.11172, 0.27304, 0.70480, 1.8579", \
-                        "0.020797, 0.029256, 0.051749, 0.11179, 0.27314, 0.70460, 1.8580", \
-                        "0.022447, 0.030496, 0.052577, 0.11201, 0.27319, 0.70477, 1.8578", \
-                        "0.027416, 0.034489, 0.054528, 0.11275, 0.27350, 0.70466, 1.8579", \
-                        "0.037147, 0.044089, 0.061228, 0.11437, 0.27376, 0.70517, 1.8580", \
-                        "0.049496, 0.057606, 0.073197, 0.11920, 0.27361, 0.70517, 1.8586");
+                    values ("0.020255, 0.028950, 0.051613, 0.11178, 0.27310, 0.70465, 1.8581", \
+                        "0.020289, 0.028970, 0.051637, 0.11171, 0.27302, 0.70462, 1.8581", \
+                        "0.020814, 0.029264, 0.051747, 0.11166, 0.27306, 0.70468, 1.8580", \
+                        "0.022471, 0.030536, 0.052533, 0.11210, 0.27321, 0.70482, 1.8580", \
+                        "0.027480, 0.034569, 0.054545, 0.11274, 0.27351, 0.70479, 1.8578", \
+                        "0.037213, 0.044173, 0.061262, 0.11438, 0.27374, 0.70534, 1.8581", \
+                        "0.049459, 0.057655, 0.073250, 0.11924, 0.27369, 0.70511, 1.8586");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022456, 0.026530, 0.035584, 0.055445, 0.10363, 0.23705, 0.61119", \
-                        "0.022464, 0.026531, 0.035588, 0.055432, 0.10364, 0.23709, 0.61123", \
-                        "0.022484, 0.026524, 0.035612, 0.055469, 0.10365, 0.23710, 0.61122", \
-                        "0.022466, 0.026533, 0.035593, 0.055453, 0.10366, 0.23709, 0.61121", \
-                        "0.022800, 0.026876, 0.035937, 0.055693, 0.10376, 0.23709, 0.61123", \
-                        "0.022649, 0.026752, 0.035895, 0.055862, 0.10426, 0.23813, 0.61168", \
-                        "0.023743, 0.027933, 0.037292, 0.057615, 0.10626, 0.23936, 0.61298");
+                    values ("0.022689, 0.026767, 0.035879, 0.055818, 0.10404, 0.23731, 0.61127", \
+                        "0.022663, 0.026767, 0.035881, 0.055830, 0.10403, 0.23731, 0.61125", \
+                        "0.022695, 0.026758, 0.035889, 0.055819, 0.10406, 0.23731, 0.61122", \
+                        "0.022659, 0.026773, 0.035890, 0.055854, 0.10406, 0.23731, 0.61120", \
+                        "0.023022, 0.027106, 0.036205, 0.056071, 0.10415, 0.23734, 0.61118", \
+                        "0.022889, 0.026986, 0.036175, 0.056249, 0.10463, 0.23829, 0.61169", \
+                        "0.023966, 0.028154, 0.037591, 0.057987, 0.10664, 0.23955, 0.61293");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028881, 0.030620, 0.035110, 0.046680, 0.077033, 0.15784, 0.37346", \
-                        "0.028882, 0.030593, 0.035070, 0.046683, 0.077100, 0.15792, 0.37354", \
-                        "0.029275, 0.030949, 0.035376, 0.046992, 0.077469, 0.15837, 0.37400", \
-                        "0.031159, 0.032776, 0.037125, 0.048679, 0.079177, 0.16014, 0.37586", \
-                        "0.036412, 0.037953, 0.042189, 0.053611, 0.084077, 0.16508, 0.38083", \
-                        "0.049032, 0.050476, 0.054548, 0.065775, 0.096052, 0.17700, 0.39281", \
-                        "0.077255, 0.078591, 0.082444, 0.093351, 0.12327, 0.20398, 0.41974");
+                    values ("0.028870, 0.030610, 0.035102, 0.046672, 0.077037, 0.15784, 0.37345", \
+                        "0.028874, 0.030583, 0.035060, 0.046673, 0.077100, 0.15791, 0.37354", \
+                        "0.029266, 0.030939, 0.035365, 0.046972, 0.077449, 0.15836, 0.37399", \
+                        "0.031152, 0.032768, 0.037119, 0.048666, 0.079182, 0.16013, 0.37585", \
+                        "0.036404, 0.037947, 0.042185, 0.053603, 0.084072, 0.16507, 0.38082", \
+                        "0.049025, 0.050470, 0.054541, 0.065768, 0.096044, 0.17698, 0.39280", \
+                        "0.077246, 0.078582, 0.082437, 0.093344, 0.12326, 0.20397, 0.41973");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052795, 0.051202, 0.047071, 0.036002, 0.0059701, -0.074710, -0.29029", \
-                        "0.051378, 0.049789, 0.045626, 0.034551, 0.0044935, -0.076166, -0.29165", \
-                        "0.050562, 0.048960, 0.044803, 0.033696, 0.0036472, -0.077006, -0.29253", \
-                        "0.051039, 0.049437, 0.045277, 0.034158, 0.0041047, -0.076543, -0.29210", \
-                        "0.052867, 0.051258, 0.047093, 0.035960, 0.0059272, -0.074713, -0.29027", \
-                        "0.057451, 0.055851, 0.051666, 0.040528, 0.010477, -0.070147, -0.28565", \
-                        "0.072073, 0.070465, 0.066266, 0.055117, 0.025055, -0.055567, -0.27109");
+                    values ("0.053286, 0.051679, 0.047555, 0.036479, 0.0064313, -0.074230, -0.28981", \
+                        "0.051863, 0.050281, 0.046123, 0.035025, 0.0049773, -0.075679, -0.29119", \
+                        "0.051058, 0.049450, 0.045289, 0.034179, 0.0041390, -0.076525, -0.29209", \
+                        "0.051527, 0.049921, 0.045758, 0.034635, 0.0045873, -0.076075, -0.29162", \
+                        "0.053354, 0.051744, 0.047568, 0.036435, 0.0064016, -0.074237, -0.28982", \
+                        "0.057919, 0.056339, 0.052136, 0.041005, 0.010954, -0.069671, -0.28518", \
+                        "0.072565, 0.070950, 0.066741, 0.055589, 0.025533, -0.055088, -0.27061");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035047, 0.041937, 0.059382, 0.10310, 0.21705, 0.51966, 1.3274", \
-                        "0.039181, 0.045973, 0.063355, 0.10718, 0.22123, 0.52407, 1.3318", \
-                        "0.046481, 0.053170, 0.070385, 0.11421, 0.22856, 0.53143, 1.3393", \
-                        "0.055603, 0.062357, 0.079575, 0.12341, 0.23782, 0.54099, 1.3490", \
-                        "0.064522, 0.071915, 0.089397, 0.13296, 0.24733, 0.55071, 1.3589", \
-                        "0.065802, 0.075277, 0.094887, 0.13824, 0.25180, 0.55506, 1.3634", \
-                        "0.043311, 0.054937, 0.078498, 0.12278, 0.23474, 0.53690, 1.3451");
+                    values ("0.035224, 0.042120, 0.059565, 0.10328, 0.21717, 0.51984, 1.3277", \
+                        "0.039378, 0.046172, 0.063539, 0.10737, 0.22143, 0.52422, 1.3321", \
+                        "0.046772, 0.053463, 0.070671, 0.11450, 0.22883, 0.53176, 1.3396", \
+                        "0.056051, 0.062811, 0.080025, 0.12382, 0.23818, 0.54134, 1.3494", \
+                        "0.065173, 0.072590, 0.090069, 0.13361, 0.24798, 0.55137, 1.3596", \
+                        "0.066714, 0.076222, 0.095848, 0.13918, 0.25273, 0.55600, 1.3643", \
+                        "0.044506, 0.056129, 0.079724, 0.12403, 0.23602, 0.53815, 1.3463");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16041, 0.16635, 0.17895, 0.20354, 0.25211, 0.36208, 0.64669", \
-                        "0.16149, 0.16740, 0.17998, 0.20453, 0.25309, 0.36310, 0.64773", \
-                        "0.17056, 0.17648, 0.18903, 0.21357, 0.26212, 0.37213, 0.65677", \
-                        "0.19256, 0.19846, 0.21102, 0.23554, 0.28409, 0.39410, 0.67870", \
-                        "0.22821, 0.23418, 0.24683, 0.27143, 0.32004, 0.43006, 0.71468", \
-                        "0.28743, 0.29335, 0.30596, 0.33062, 0.37947, 0.49007, 0.77525", \
-                        "0.40861, 0.41471, 0.42771, 0.45311, 0.50308, 0.61462, 0.90036");
+                    values ("0.16155, 0.16751, 0.18021, 0.20497, 0.25378, 0.36395, 0.64860", \
+                        "0.16261, 0.16857, 0.18124, 0.20597, 0.25478, 0.36496, 0.64956", \
+                        "0.17166, 0.17764, 0.19030, 0.21500, 0.26380, 0.37397, 0.65856", \
+                        "0.19362, 0.19958, 0.21223, 0.23694, 0.28573, 0.39591, 0.68050", \
+                        "0.22924, 0.23526, 0.24798, 0.27276, 0.32161, 0.43182, 0.71637", \
+                        "0.28845, 0.29444, 0.30715, 0.33197, 0.38105, 0.49182, 0.77686", \
+                        "0.40965, 0.41581, 0.42890, 0.45448, 0.50467, 0.61637, 0.90207");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020237, 0.028941, 0.051660, 0.11178, 0.27313, 0.70471, 1.8580", \
-                        "0.020271, 0.028960, 0.051695, 0.11172, 0.27304, 0.70480, 1.8579", \
-                        "0.020797, 0.029256, 0.051749, 0.11179, 0.27314, 0.70460, 1.8580", \
-                        "0.022447, 0.030496, 0.052577, 0.11201, 0.27319, 0.70477, 1.8578", \
-                        "0.027416, 0.034489, 0.054528, 0.11275, 0.27350, 0.70466, 1.8579", \
-                        "0.037147, 0.044089, 0.061228, 0.11437, 0.27376, 0.70517, 1.8580", \
-                        "0.049496, 0.057606, 0.073197, 0.11920, 0.27361, 0.70517, 1.8586");
+                    values ("0.020255, 0.028950, 0.051613, 0.11178, 0.27310, 0.70465, 1.8581", \
+                        "0.020289, 0.028970, 0.051637, 0.11171, 0.27302, 0.70462, 1.8581", \
+                        "0.020814, 0.029264, 0.051747, 0.11166, 0.27306, 0.70468, 1.8580", \
+                        "0.022471, 0.030536, 0.052533, 0.11210, 0.27321, 0.70482, 1.8580", \
+                        "0.027480, 0.034569, 0.054545, 0.11274, 0.27351, 0.70479, 1.8578", \
+                        "0.037213, 0.044173, 0.061262, 0.11438, 0.27374, 0.70534, 1.8581", \
+                        "0.049459, 0.057655, 0.073250, 0.11924, 0.27369, 0.70511, 1.8586");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022456, 0.026530, 0.035584, 0.055445, 0.10363, 0.23705, 0.61119", \
-                        "0.022464, 0.026531, 0.035588, 0.055432, 0.10364, 0.23709, 0.61123", \
-                        "0.022484, 0.026524, 0.035612, 0.055469, 0.10365, 0.23710, 0.61122", \
-                        "0.022466, 0.026533, 0.035593, 0.055453, 0.10366, 0.23709, 0.61121", \
-                        "0.022800, 0.026876, 0.035937, 0.055693, 0.10376, 0.23709, 0.61123", \
-                        "0.022649, 0.026752, 0.035895, 0.055862, 0.10426, 0.23813, 0.61168", \
-                        "0.023743, 0.027933, 0.037292, 0.057615, 0.10626, 0.23936, 0.61298");
+                    values ("0.022689, 0.026767, 0.035879, 0.055818, 0.10404, 0.23731, 0.61127", \
+                        "0.022663, 0.026767, 0.035881, 0.055830, 0.10403, 0.23731, 0.61125", \
+                        "0.022695, 0.026758, 0.035889, 0.055819, 0.10406, 0.23731, 0.61122", \
+                        "0.022659, 0.026773, 0.035890, 0.055854, 0.10406, 0.23731, 0.61120", \
+                        "0.023022, 0.027106, 0.036205, 0.056071, 0.10415, 0.23734, 0.61118", \
+                        "0.022889, 0.026986, 0.036175, 0.056249, 0.10463, 0.23829, 0.61169", \
+                        "0.023966, 0.028154, 0.037591, 0.057987, 0.10664, 0.23955, 0.61293");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_125C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0050073;
-            rise_capacitance : 0.0050062;
-            fall_capacitance : 0.0050083;
+            capacitance : 0.0049867;
+            rise_capacitance : 0.0049856;
+            fall_capacitance : 0.0049878;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037274, 0.044355, 0.062245, 0.10686, 0.22248, 0.52966, 1.3495", \
-                        "0.041232, 0.048197, 0.066007, 0.11071, 0.22653, 0.53382, 1.3536", \
-                        "0.048335, 0.055163, 0.072751, 0.11741, 0.23344, 0.54088, 1.3607", \
-                        "0.056694, 0.063662, 0.081243, 0.12583, 0.24182, 0.54940, 1.3694", \
-                        "0.063184, 0.070969, 0.089023, 0.13328, 0.24901, 0.55660, 1.3766", \
-                        "0.059134, 0.068732, 0.089452, 0.13381, 0.24808, 0.55505, 1.3750", \
-                        "0.027243, 0.038565, 0.063581, 0.11074, 0.22237, 0.52666, 1.3453");
+                    values ("0.037465, 0.044551, 0.062452, 0.10706, 0.22273, 0.52990, 1.3496", \
+                        "0.041442, 0.048410, 0.066239, 0.11092, 0.22670, 0.53403, 1.3538", \
+                        "0.048636, 0.055467, 0.073052, 0.11770, 0.23367, 0.54117, 1.3610", \
+                        "0.057151, 0.064124, 0.081706, 0.12627, 0.24225, 0.54985, 1.3699", \
+                        "0.063835, 0.071639, 0.089711, 0.13394, 0.24966, 0.55727, 1.3773", \
+                        "0.060030, 0.069625, 0.090370, 0.13472, 0.24898, 0.55594, 1.3759", \
+                        "0.028376, 0.039707, 0.064715, 0.11184, 0.22347, 0.52772, 1.3463");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16400, 0.17005, 0.18318, 0.20969, 0.26367, 0.38835, 0.71364", \
-                        "0.16403, 0.17006, 0.18317, 0.20965, 0.26361, 0.38830, 0.71352", \
-                        "0.17122, 0.17726, 0.19033, 0.21680, 0.27074, 0.39545, 0.72067", \
-                        "0.18870, 0.19472, 0.20780, 0.23425, 0.28819, 0.41289, 0.73825", \
-                        "0.21563, 0.22172, 0.23493, 0.26154, 0.31559, 0.44035, 0.76567", \
-                        "0.26468, 0.27077, 0.28399, 0.31070, 0.36514, 0.49065, 0.81643", \
-                        "0.37138, 0.37805, 0.39244, 0.42161, 0.48038, 0.61068, 0.93818");
+                    values ("0.16510, 0.17119, 0.18441, 0.21108, 0.26529, 0.39014, 0.71533", \
+                        "0.16515, 0.17122, 0.18441, 0.21106, 0.26525, 0.39010, 0.71547", \
+                        "0.17233, 0.17841, 0.19157, 0.21820, 0.27237, 0.39722, 0.72247", \
+                        "0.18975, 0.19582, 0.20897, 0.23559, 0.28977, 0.41460, 0.73997", \
+                        "0.21666, 0.22279, 0.23608, 0.26284, 0.31712, 0.44203, 0.76720", \
+                        "0.26572, 0.27186, 0.28516, 0.31203, 0.36669, 0.49234, 0.81820", \
+                        "0.37252, 0.37923, 0.39372, 0.42303, 0.48198, 0.61237, 0.93983");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021146, 0.029849, 0.052587, 0.11246, 0.27356, 0.70489, 1.8576", \
-                        "0.021195, 0.029890, 0.052604, 0.11249, 0.27358, 0.70516, 1.8579", \
-                        "0.021913, 0.030294, 0.052722, 0.11244, 0.27345, 0.70513, 1.8575", \
-                        "0.024164, 0.032086, 0.053885, 0.11298, 0.27357, 0.70504, 1.8575", \
-                        "0.029794, 0.037150, 0.056981, 0.11397, 0.27376, 0.70499, 1.8580", \
-                        "0.039462, 0.047553, 0.065766, 0.11723, 0.27435, 0.70529, 1.8581", \
-                        "0.054282, 0.063638, 0.082272, 0.12691, 0.27496, 0.70598, 1.8587");
+                    values ("0.021152, 0.029848, 0.052610, 0.11243, 0.27356, 0.70509, 1.8578", \
+                        "0.021230, 0.029872, 0.052633, 0.11252, 0.27355, 0.70514, 1.8575", \
+                        "0.021944, 0.030306, 0.052723, 0.11246, 0.27358, 0.70512, 1.8575", \
+                        "0.024196, 0.032146, 0.053963, 0.11286, 0.27350, 0.70500, 1.8580", \
+                        "0.029899, 0.037221, 0.057004, 0.11404, 0.27386, 0.70522, 1.8580", \
+                        "0.039503, 0.047575, 0.065801, 0.11714, 0.27434, 0.70540, 1.8581", \
+                        "0.054350, 0.063645, 0.082228, 0.12673, 0.27499, 0.70604, 1.8586");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024102, 0.028430, 0.038447, 0.061273, 0.11769, 0.27453, 0.71157", \
-                        "0.024105, 0.028421, 0.038450, 0.061297, 0.11774, 0.27454, 0.71175", \
-                        "0.024118, 0.028421, 0.038455, 0.061306, 0.11775, 0.27458, 0.71179", \
-                        "0.024115, 0.028425, 0.038463, 0.061311, 0.11771, 0.27450, 0.71162", \
-                        "0.024512, 0.028868, 0.038910, 0.061716, 0.11796, 0.27463, 0.71185", \
-                        "0.024668, 0.029009, 0.039127, 0.062099, 0.11871, 0.27581, 0.71233", \
-                        "0.028389, 0.033118, 0.043929, 0.068424, 0.12684, 0.28227, 0.71493");
+                    values ("0.024356, 0.028672, 0.038745, 0.061629, 0.11811, 0.27476, 0.71181", \
+                        "0.024351, 0.028679, 0.038742, 0.061662, 0.11809, 0.27475, 0.71174", \
+                        "0.024346, 0.028696, 0.038758, 0.061653, 0.11813, 0.27476, 0.71177", \
+                        "0.024347, 0.028680, 0.038761, 0.061679, 0.11811, 0.27468, 0.71158", \
+                        "0.024739, 0.029117, 0.039228, 0.062057, 0.11827, 0.27481, 0.71183", \
+                        "0.024909, 0.029263, 0.039424, 0.062453, 0.11909, 0.27589, 0.71212", \
+                        "0.028636, 0.033378, 0.044221, 0.068758, 0.12715, 0.28240, 0.71477");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030253, 0.031985, 0.036467, 0.048051, 0.078416, 0.15922, 0.37485", \
-                        "0.030285, 0.031990, 0.036451, 0.048053, 0.078466, 0.15930, 0.37494", \
-                        "0.031013, 0.032668, 0.037066, 0.048664, 0.079121, 0.16001, 0.37567", \
-                        "0.033914, 0.035496, 0.039777, 0.051278, 0.081761, 0.16269, 0.37842", \
-                        "0.042066, 0.043552, 0.047682, 0.058967, 0.089312, 0.17026, 0.38599", \
-                        "0.061820, 0.063170, 0.067061, 0.078045, 0.10803, 0.18878, 0.40449", \
-                        "0.10717, 0.10831, 0.11186, 0.12230, 0.15158, 0.23161, 0.44708");
+                    values ("0.030238, 0.031970, 0.036448, 0.048014, 0.078391, 0.15921, 0.37484", \
+                        "0.030274, 0.031980, 0.036438, 0.048037, 0.078458, 0.15931, 0.37493", \
+                        "0.030996, 0.032650, 0.037042, 0.048642, 0.079112, 0.15999, 0.37566", \
+                        "0.033889, 0.035473, 0.039757, 0.051245, 0.081731, 0.16265, 0.37839", \
+                        "0.042026, 0.043513, 0.047640, 0.058926, 0.089260, 0.17022, 0.38595", \
+                        "0.061750, 0.063101, 0.066990, 0.077974, 0.10796, 0.18870, 0.40442", \
+                        "0.10705, 0.10820, 0.11175, 0.12218, 0.15147, 0.23150, 0.44697");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.055876, 0.054149, 0.049795, 0.038520, 0.0083690, -0.072333, -0.28792", \
-                        "0.054437, 0.052689, 0.048333, 0.037036, 0.0068899, -0.073825, -0.28941", \
-                        "0.053750, 0.052010, 0.047637, 0.036331, 0.0061735, -0.074533, -0.29010", \
-                        "0.054865, 0.053116, 0.048738, 0.037432, 0.0072553, -0.073443, -0.28902", \
-                        "0.058033, 0.056281, 0.051879, 0.040540, 0.010374, -0.070278, -0.28584", \
-                        "0.067631, 0.065880, 0.061462, 0.050105, 0.019930, -0.060753, -0.27622", \
-                        "0.099282, 0.097471, 0.092910, 0.081415, 0.051171, -0.029528, -0.24508");
+                    values ("0.056413, 0.054670, 0.050304, 0.039024, 0.0088824, -0.071834, -0.28742", \
+                        "0.054971, 0.053230, 0.048834, 0.037548, 0.0073924, -0.073321, -0.28890", \
+                        "0.054279, 0.052536, 0.048153, 0.036837, 0.0066772, -0.074031, -0.28960", \
+                        "0.055382, 0.053632, 0.049246, 0.037928, 0.0077514, -0.072950, -0.28852", \
+                        "0.058551, 0.056797, 0.052387, 0.041041, 0.010865, -0.069784, -0.28535", \
+                        "0.068154, 0.066397, 0.061976, 0.050611, 0.020432, -0.060255, -0.27571", \
+                        "0.099803, 0.097987, 0.093421, 0.081917, 0.051667, -0.029035, -0.24459");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037274, 0.044355, 0.062245, 0.10686, 0.22248, 0.52966, 1.3495", \
-                        "0.041232, 0.048197, 0.066007, 0.11071, 0.22653, 0.53382, 1.3536", \
-                        "0.048335, 0.055163, 0.072751, 0.11741, 0.23344, 0.54088, 1.3607", \
-                        "0.056694, 0.063662, 0.081243, 0.12583, 0.24182, 0.54940, 1.3694", \
-                        "0.063184, 0.070969, 0.089023, 0.13328, 0.24901, 0.55660, 1.3766", \
-                        "0.059134, 0.068732, 0.089452, 0.13381, 0.24808, 0.55505, 1.3750", \
-                        "0.027243, 0.038565, 0.063581, 0.11074, 0.22237, 0.52666, 1.3453");
+                    values ("0.037465, 0.044551, 0.062452, 0.10706, 0.22273, 0.52990, 1.3496", \
+                        "0.041442, 0.048410, 0.066239, 0.11092, 0.22670, 0.53403, 1.3538", \
+                        "0.048636, 0.055467, 0.073052, 0.11770, 0.23367, 0.54117, 1.3610", \
+                        "0.057151, 0.064124, 0.081706, 0.12627, 0.24225, 0.54985, 1.3699", \
+                        "0.063835, 0.071639, 0.089711, 0.13394, 0.24966, 0.55727, 1.3773", \
+                        "0.060030, 0.069625, 0.090370, 0.13472, 0.24898, 0.55594, 1.3759", \
+                        "0.028376, 0.039707, 0.064715, 0.11184, 0.22347, 0.52772, 1.3463");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16400, 0.17005, 0.18318, 0.20969, 0.26367, 0.38835, 0.71364", \
-                        "0.16403, 0.17006, 0.18317, 0.20965, 0.26361, 0.38830, 0.71352", \
-                        "0.17122, 0.17726, 0.19033, 0.21680, 0.27074, 0.39545, 0.72067", \
-                        "0.18870, 0.19472, 0.20780, 0.23425, 0.28819, 0.41289, 0.73825", \
-                        "0.21563, 0.22172, 0.23493, 0.26154, 0.31559, 0.44035, 0.76567", \
-                        "0.26468, 0.27077, 0.28399, 0.31070, 0.36514, 0.49065, 0.81643", \
-                        "0.37138, 0.37805, 0.39244, 0.42161, 0.48038, 0.61068, 0.93818");
+                    values ("0.16510, 0.17119, 0.18441, 0.21108, 0.26529, 0.39014, 0.71533", \
+                        "0.16515, 0.17122, 0.18441, 0.21106, 0.26525, 0.39010, 0.71547", \
+                        "0.17233, 0.17841, 0.19157, 0.21820, 0.27237, 0.39722, 0.72247", \
+                        "0.18975, 0.19582, 0.20897, 0.23559, 0.28977, 0.41460, 0.73997", \
+                        "0.21666, 0.22279, 0.23608, 0.26284, 0.31712, 0.44203, 0.76720", \
+                        "0.26572, 0.27186, 0.28516, 0.31203, 0.36669, 0.49234, 0.81820", \
+                        "0.37252, 0.37923, 0.39372, 0.42303, 0.48198, 0.61237, 0.93983");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021146, 0.029849, 0.052587, 0.11246, 0.27356, 0.70489, 1.8576", \
-                        "0.021195, 0.029890, 0.052604, 0.11249, 0.27358, 0.70516, 1.8579", \
-                        "0.021913, 0.030294, 0.052722, 0.11244, 0.27345, 0.70513, 1.8575", \
-                        "0.024164, 0.032086, 0.053885, 0.11298, 0.27357, 0.70504, 1.8575", \
-                        "0.029794, 0.037150, 0.056981, 0.11397, 0.27376, 0.70499, 1.8580", \
-                        "0.039462, 0.047553, 0.065766, 0.11723, 0.27435, 0.70529, 1.8581", \
-                        "0.054282, 0.063638, 0.082272, 0.12691, 0.27496, 0.70598, 1.8587");
+                    values ("0.021152, 0.029848, 0.052610, 0.11243, 0.27356, 0.70509, 1.8578", \
+                        "0.021230, 0.029872, 0.052633, 0.11252, 0.27355, 0.70514, 1.8575", \
+                        "0.021944, 0.030306, 0.052723, 0.11246, 0.27358, 0.70512, 1.8575", \
+                        "0.024196, 0.032146, 0.053963, 0.11286, 0.27350, 0.70500, 1.8580", \
+                        "0.029899, 0.037221, 0.057004, 0.11404, 0.27386, 0.70522, 1.8580", \
+                        "0.039503, 0.047575, 0.065801, 0.11714, 0.27434, 0.70540, 1.8581", \
+                        "0.054350, 0.063645, 0.082228, 0.12673, 0.27499, 0.70604, 1.8586");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024102, 0.028430, 0.038447, 0.061273, 0.11769, 0.27453, 0.71157", \
-                        "0.024105, 0.028421, 0.038450, 0.061297, 0.11774, 0.27454, 0.71175", \
-                        "0.024118, 0.028421, 0.038455, 0.061306, 0.11775, 0.27458, 0.71179", \
-                        "0.024115, 0.028425, 0.038463, 0.061311, 0.11771, 0.27450, 0.71162", \
-                        "0.024512, 0.028868, 0.038910, 0.061716, 0.11796, 0.27463, 0.71185", \
-                        "0.024668, 0.029009, 0.039127, 0.062099, 0.11871, 0.27581, 0.71233", \
-                        "0.028389, 0.033118, 0.043929, 0.068424, 0.12684, 0.28227, 0.71493");
+                    values ("0.024356, 0.028672, 0.038745, 0.061629, 0.11811, 0.27476, 0.71181", \
+                        "0.024351, 0.028679, 0.038742, 0.061662, 0.11809, 0.27475, 0.71174", \
+                        "0.024346, 0.028696, 0.038758, 0.061653, 0.11813, 0.27476, 0.71177", \
+                        "0.024347, 0.028680, 0.038761, 0.061679, 0.11811, 0.27468, 0.71158", \
+                        "0.024739, 0.029117, 0.039228, 0.062057, 0.11827, 0.27481, 0.71183", \
+                        "0.024909, 0.029263, 0.039424, 0.062453, 0.11909, 0.27589, 0.71212", \
+                        "0.028636, 0.033378, 0.044221, 0.068758, 0.12715, 0.28240, 0.71477");
                 }
             }
         }

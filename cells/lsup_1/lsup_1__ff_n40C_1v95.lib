@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048405;
-            rise_capacitance : 0.0048403;
-            fall_capacitance : 0.0048407;
+            capacitance : 0.0048188;
+            rise_capacitance : 0.0048201;
+            fall_capacitance : 0.0048174;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_n40C_1v95") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.13937;
+            max_capacitance : 0.13938;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034390, 0.041499, 0.059481, 0.10489, 0.22373, 0.53951, 1.3822", \
-                        "0.038595, 0.045605, 0.063544, 0.10905, 0.22811, 0.54398, 1.3867", \
-                        "0.045895, 0.052817, 0.070592, 0.11614, 0.23532, 0.55139, 1.3942", \
-                        "0.055421, 0.062333, 0.080134, 0.12566, 0.24494, 0.56128, 1.4043", \
-                        "0.066248, 0.073586, 0.091453, 0.13675, 0.25610, 0.57264, 1.4157", \
-                        "0.073461, 0.082798, 0.10217, 0.14714, 0.26593, 0.58257, 1.4260", \
-                        "0.067490, 0.079648, 0.10312, 0.14836, 0.26613, 0.58216, 1.4257");
+                    values ("0.034555, 0.041665, 0.059652, 0.10506, 0.22393, 0.53969, 1.3824", \
+                        "0.038787, 0.045786, 0.063710, 0.10924, 0.22829, 0.54415, 1.3868", \
+                        "0.046181, 0.053099, 0.070869, 0.11641, 0.23562, 0.55174, 1.3945", \
+                        "0.055856, 0.062780, 0.080569, 0.12609, 0.24537, 0.56172, 1.4047", \
+                        "0.066903, 0.074251, 0.092111, 0.13740, 0.25676, 0.57331, 1.4165", \
+                        "0.074415, 0.083795, 0.10316, 0.14812, 0.26697, 0.58354, 1.4270", \
+                        "0.068908, 0.081026, 0.10448, 0.14974, 0.26752, 0.58353, 1.4271");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16102, 0.16679, 0.17882, 0.20175, 0.24663, 0.34705, 0.60521", \
-                        "0.16281, 0.16860, 0.18058, 0.20351, 0.24836, 0.34878, 0.60690", \
-                        "0.17319, 0.17896, 0.19096, 0.21385, 0.25869, 0.35912, 0.61729", \
-                        "0.19901, 0.20479, 0.21676, 0.23965, 0.28449, 0.38493, 0.64302", \
-                        "0.24339, 0.24918, 0.26118, 0.28409, 0.32896, 0.42938, 0.68760", \
-                        "0.31620, 0.32200, 0.33401, 0.35700, 0.40208, 0.50301, 0.76154", \
-                        "0.45408, 0.45989, 0.47193, 0.49495, 0.54005, 0.64085, 0.89972");
+                    values ("0.16216, 0.16800, 0.18011, 0.20322, 0.24833, 0.34894, 0.60717", \
+                        "0.16398, 0.16979, 0.18190, 0.20498, 0.25008, 0.35069, 0.60884", \
+                        "0.17435, 0.18016, 0.19225, 0.21532, 0.26040, 0.36102, 0.61920", \
+                        "0.20014, 0.20595, 0.21803, 0.24109, 0.28618, 0.38679, 0.64497", \
+                        "0.24446, 0.25030, 0.26239, 0.28548, 0.33058, 0.43120, 0.68930", \
+                        "0.31724, 0.32306, 0.33518, 0.35835, 0.40367, 0.50477, 0.76338", \
+                        "0.45508, 0.46094, 0.47307, 0.49628, 0.54163, 0.64261, 0.90156");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020522, 0.029639, 0.053326, 0.11632, 0.28544, 0.73781, 1.9460", \
-                        "0.020594, 0.029654, 0.053355, 0.11630, 0.28553, 0.73782, 1.9459", \
-                        "0.020911, 0.029839, 0.053389, 0.11631, 0.28573, 0.73808, 1.9464", \
-                        "0.022076, 0.030683, 0.053982, 0.11656, 0.28579, 0.73811, 1.9462", \
-                        "0.026064, 0.033589, 0.055272, 0.11711, 0.28586, 0.73799, 1.9462", \
-                        "0.035845, 0.042314, 0.060301, 0.11800, 0.28614, 0.73834, 1.9463", \
-                        "0.050309, 0.057157, 0.071273, 0.12120, 0.28628, 0.73835, 1.9465");
+                    values ("0.020521, 0.029652, 0.053354, 0.11644, 0.28551, 0.73779, 1.9459", \
+                        "0.020583, 0.029656, 0.053347, 0.11633, 0.28554, 0.73794, 1.9463", \
+                        "0.020910, 0.029837, 0.053378, 0.11636, 0.28577, 0.73784, 1.9460", \
+                        "0.022123, 0.030661, 0.053984, 0.11654, 0.28579, 0.73777, 1.9460", \
+                        "0.026116, 0.033622, 0.055215, 0.11713, 0.28600, 0.73808, 1.9463", \
+                        "0.035826, 0.042343, 0.060332, 0.11789, 0.28615, 0.73825, 1.9462", \
+                        "0.050369, 0.057104, 0.071242, 0.12119, 0.28612, 0.73838, 1.9463");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021426, 0.025235, 0.033413, 0.051367, 0.094675, 0.21367, 0.54830", \
-                        "0.021434, 0.025226, 0.033447, 0.051387, 0.094705, 0.21369, 0.54825", \
-                        "0.021436, 0.025231, 0.033459, 0.051391, 0.094706, 0.21366, 0.54826", \
-                        "0.021450, 0.025244, 0.033470, 0.051404, 0.094709, 0.21366, 0.54826", \
-                        "0.021640, 0.025386, 0.033570, 0.051475, 0.094735, 0.21369, 0.54830", \
-                        "0.021578, 0.025372, 0.033645, 0.051685, 0.095187, 0.21457, 0.54865", \
-                        "0.021687, 0.025483, 0.033775, 0.051785, 0.095198, 0.21433, 0.54956");
+                    values ("0.021619, 0.025478, 0.033738, 0.051723, 0.095078, 0.21390, 0.54834", \
+                        "0.021635, 0.025470, 0.033744, 0.051747, 0.095083, 0.21392, 0.54827", \
+                        "0.021633, 0.025460, 0.033756, 0.051727, 0.095084, 0.21391, 0.54829", \
+                        "0.021650, 0.025472, 0.033757, 0.051776, 0.095119, 0.21389, 0.54828", \
+                        "0.021841, 0.025613, 0.033893, 0.051855, 0.095123, 0.21391, 0.54833", \
+                        "0.021761, 0.025610, 0.033963, 0.052050, 0.095577, 0.21476, 0.54864", \
+                        "0.021893, 0.025766, 0.034067, 0.052165, 0.095608, 0.21456, 0.54956");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027969, 0.029705, 0.034189, 0.045760, 0.076114, 0.15691, 0.37254", \
-                        "0.027951, 0.029663, 0.034137, 0.045735, 0.076136, 0.15699, 0.37262", \
-                        "0.028199, 0.029880, 0.034314, 0.045924, 0.076377, 0.15729, 0.37294", \
-                        "0.029617, 0.031258, 0.035637, 0.047202, 0.077720, 0.15867, 0.37437", \
-                        "0.033549, 0.035129, 0.039416, 0.050912, 0.081386, 0.16240, 0.37817", \
-                        "0.042913, 0.044431, 0.048609, 0.059964, 0.090364, 0.17136, 0.38719", \
-                        "0.064423, 0.065836, 0.069866, 0.081012, 0.11120, 0.19211, 0.40797");
+                    values ("0.027963, 0.029700, 0.034185, 0.045755, 0.076109, 0.15692, 0.37254", \
+                        "0.027948, 0.029659, 0.034128, 0.045723, 0.076132, 0.15697, 0.37261", \
+                        "0.028197, 0.029875, 0.034310, 0.045921, 0.076397, 0.15728, 0.37294", \
+                        "0.029621, 0.031264, 0.035640, 0.047214, 0.077721, 0.15868, 0.37440", \
+                        "0.033565, 0.035147, 0.039432, 0.050923, 0.081412, 0.16241, 0.37819", \
+                        "0.042956, 0.044467, 0.048643, 0.059999, 0.090399, 0.17140, 0.38723", \
+                        "0.064489, 0.065903, 0.069933, 0.081081, 0.11127, 0.19218, 0.40804");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050928, 0.049433, 0.045383, 0.034371, 0.0043611, -0.076297, -0.29180", \
-                        "0.049616, 0.048089, 0.044046, 0.033016, 0.0029940, -0.077654, -0.29315", \
-                        "0.048770, 0.047248, 0.043188, 0.032143, 0.0021329, -0.078520, -0.29403", \
-                        "0.048884, 0.047364, 0.043295, 0.032256, 0.0022306, -0.078422, -0.29402", \
-                        "0.049981, 0.048448, 0.044384, 0.033322, 0.0033115, -0.077322, -0.29291", \
-                        "0.052671, 0.051139, 0.047065, 0.036006, 0.0059763, -0.074629, -0.29017", \
-                        "0.059371, 0.057843, 0.053760, 0.042699, 0.012669, -0.067952, -0.28346");
+                    values ("0.051399, 0.049902, 0.045848, 0.034835, 0.0048280, -0.075827, -0.29150", \
+                        "0.050094, 0.048563, 0.044505, 0.033485, 0.0034673, -0.077184, -0.29269", \
+                        "0.049235, 0.047718, 0.043657, 0.032615, 0.0025818, -0.078050, -0.29356", \
+                        "0.049352, 0.047836, 0.043763, 0.032719, 0.0026947, -0.077952, -0.29351", \
+                        "0.050453, 0.048919, 0.044853, 0.033783, 0.0037781, -0.076850, -0.29240", \
+                        "0.053137, 0.051604, 0.047528, 0.036468, 0.0064389, -0.074165, -0.28970", \
+                        "0.059839, 0.058311, 0.054227, 0.043164, 0.013135, -0.067488, -0.28300");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034390, 0.041499, 0.059481, 0.10489, 0.22373, 0.53951, 1.3822", \
-                        "0.038595, 0.045605, 0.063544, 0.10905, 0.22811, 0.54398, 1.3867", \
-                        "0.045895, 0.052817, 0.070592, 0.11614, 0.23532, 0.55139, 1.3942", \
-                        "0.055421, 0.062333, 0.080134, 0.12566, 0.24494, 0.56128, 1.4043", \
-                        "0.066248, 0.073586, 0.091453, 0.13675, 0.25610, 0.57264, 1.4157", \
-                        "0.073461, 0.082798, 0.10217, 0.14714, 0.26593, 0.58257, 1.4260", \
-                        "0.067490, 0.079648, 0.10312, 0.14836, 0.26613, 0.58216, 1.4257");
+                    values ("0.034555, 0.041665, 0.059652, 0.10506, 0.22393, 0.53969, 1.3824", \
+                        "0.038787, 0.045786, 0.063710, 0.10924, 0.22829, 0.54415, 1.3868", \
+                        "0.046181, 0.053099, 0.070869, 0.11641, 0.23562, 0.55174, 1.3945", \
+                        "0.055856, 0.062780, 0.080569, 0.12609, 0.24537, 0.56172, 1.4047", \
+                        "0.066903, 0.074251, 0.092111, 0.13740, 0.25676, 0.57331, 1.4165", \
+                        "0.074415, 0.083795, 0.10316, 0.14812, 0.26697, 0.58354, 1.4270", \
+                        "0.068908, 0.081026, 0.10448, 0.14974, 0.26752, 0.58353, 1.4271");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16102, 0.16679, 0.17882, 0.20175, 0.24663, 0.34705, 0.60521", \
-                        "0.16281, 0.16860, 0.18058, 0.20351, 0.24836, 0.34878, 0.60690", \
-                        "0.17319, 0.17896, 0.19096, 0.21385, 0.25869, 0.35912, 0.61729", \
-                        "0.19901, 0.20479, 0.21676, 0.23965, 0.28449, 0.38493, 0.64302", \
-                        "0.24339, 0.24918, 0.26118, 0.28409, 0.32896, 0.42938, 0.68760", \
-                        "0.31620, 0.32200, 0.33401, 0.35700, 0.40208, 0.50301, 0.76154", \
-                        "0.45408, 0.45989, 0.47193, 0.49495, 0.54005, 0.64085, 0.89972");
+                    values ("0.16216, 0.16800, 0.18011, 0.20322, 0.24833, 0.34894, 0.60717", \
+                        "0.16398, 0.16979, 0.18190, 0.20498, 0.25008, 0.35069, 0.60884", \
+                        "0.17435, 0.18016, 0.19225, 0.21532, 0.26040, 0.36102, 0.61920", \
+                        "0.20014, 0.20595, 0.21803, 0.24109, 0.28618, 0.38679, 0.64497", \
+                        "0.24446, 0.25030, 0.26239, 0.28548, 0.33058, 0.43120, 0.68930", \
+                        "0.31724, 0.32306, 0.33518, 0.35835, 0.40367, 0.50477, 0.76338", \
+                        "0.45508, 0.46094, 0.47307, 0.49628, 0.54163, 0.64261, 0.90156");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020522, 0.029639, 0.053326, 0.11632, 0.28544, 0.73781, 1.9460", \
-                        "0.020594, 0.029654, 0.053355, 0.11630, 0.28553, 0.73782, 1.9459", \
-                        "0.020911, 0.029839, 0.053389, 0.11631, 0.28573, 0.73808, 1.9464", \
-                        "0.022076, 0.030683, 0.053982, 0.11656, 0.28579, 0.73811, 1.9462", \
-                        "0.026064, 0.033589, 0.055272, 0.11711, 0.28586, 0.73799, 1.9462", \
-                        "0.035845, 0.042314, 0.060301, 0.11800, 0.28614, 0.73834, 1.9463", \
-                        "0.050309, 0.057157, 0.071273, 0.12120, 0.28628, 0.73835, 1.9465");
+                    values ("0.020521, 0.029652, 0.053354, 0.11644, 0.28551, 0.73779, 1.9459", \
+                        "0.020583, 0.029656, 0.053347, 0.11633, 0.28554, 0.73794, 1.9463", \
+                        "0.020910, 0.029837, 0.053378, 0.11636, 0.28577, 0.73784, 1.9460", \
+                        "0.022123, 0.030661, 0.053984, 0.11654, 0.28579, 0.73777, 1.9460", \
+                        "0.026116, 0.033622, 0.055215, 0.11713, 0.28600, 0.73808, 1.9463", \
+                        "0.035826, 0.042343, 0.060332, 0.11789, 0.28615, 0.73825, 1.9462", \
+                        "0.050369, 0.057104, 0.071242, 0.12119, 0.28612, 0.73838, 1.9463");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021426, 0.025235, 0.033413, 0.051367, 0.094675, 0.21367, 0.54830", \
-                        "0.021434, 0.025226, 0.033447, 0.051387, 0.094705, 0.21369, 0.54825", \
-                        "0.021436, 0.025231, 0.033459, 0.051391, 0.094706, 0.21366, 0.54826", \
-                        "0.021450, 0.025244, 0.033470, 0.051404, 0.094709, 0.21366, 0.54826", \
-                        "0.021640, 0.025386, 0.033570, 0.051475, 0.094735, 0.21369, 0.54830", \
-                        "0.021578, 0.025372, 0.033645, 0.051685, 0.095187, 0.21457, 0.54865", \
-                        "0.021687, 0.025483, 0.033775, 0.051785, 0.095198, 0.21433, 0.54956");
+                    values ("0.021619, 0.025478, 0.033738, 0.051723, 0.095078, 0.21390, 0.54834", \
+                        "0.021635, 0.025470, 0.033744, 0.051747, 0.095083, 0.21392, 0.54827", \
+                        "0.021633, 0.025460, 0.033756, 0.051727, 0.095084, 0.21391, 0.54829", \
+                        "0.021650, 0.025472, 0.033757, 0.051776, 0.095119, 0.21389, 0.54828", \
+                        "0.021841, 0.025613, 0.033893, 0.051855, 0.095123, 0.21391, 0.54833", \
+                        "0.021761, 0.025610, 0.033963, 0.052050, 0.095577, 0.21476, 0.54864", \
+                        "0.021893, 0.025766, 0.034067, 0.052165, 0.095608, 0.21456, 0.54956");
                 }
             }
         }

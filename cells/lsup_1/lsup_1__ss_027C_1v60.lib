@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_027C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045282;
-            rise_capacitance : 0.0045235;
-            fall_capacitance : 0.0045329;
+            capacitance : 0.0045099;
+            rise_capacitance : 0.0045071;
+            fall_capacitance : 0.0045126;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_027C_1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.074928;
+            max_capacitance : 0.074923;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073169, 0.086915, 0.12135, 0.20784, 0.43492, 1.0389, 2.6513", \
-                        "0.078867, 0.092545, 0.12698, 0.21366, 0.44081, 1.0448, 2.6572", \
-                        "0.092138, 0.10570, 0.14014, 0.22705, 0.45455, 1.0587, 2.6712", \
-                        "0.12017, 0.13361, 0.16791, 0.25493, 0.48272, 1.0872, 2.6998", \
-                        "0.16939, 0.18315, 0.21782, 0.30488, 0.53294, 1.1378, 2.7506", \
-                        "0.25817, 0.27264, 0.30798, 0.39548, 0.62396, 1.2291, 2.8423", \
-                        "0.43427, 0.45063, 0.48763, 0.57533, 0.80367, 1.4095, 3.0230");
+                    values ("0.073561, 0.087318, 0.12174, 0.20830, 0.43534, 1.0393, 2.6517", \
+                        "0.079290, 0.092971, 0.12742, 0.21408, 0.44123, 1.0452, 2.6576", \
+                        "0.092581, 0.10616, 0.14059, 0.22753, 0.45498, 1.0592, 2.6716", \
+                        "0.12077, 0.13422, 0.16849, 0.25545, 0.48330, 1.0878, 2.7004", \
+                        "0.17037, 0.18414, 0.21879, 0.30585, 0.53384, 1.1387, 2.7516", \
+                        "0.25976, 0.27422, 0.30956, 0.39701, 0.62549, 1.2306, 2.8438", \
+                        "0.43667, 0.45296, 0.48996, 0.57761, 0.80604, 1.4117, 3.0252");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.40598, 0.41766, 0.44168, 0.48719, 0.57571, 0.77268, 1.2779", \
-                        "0.40523, 0.41692, 0.44089, 0.48642, 0.57492, 0.77191, 1.2771", \
-                        "0.41448, 0.42609, 0.44999, 0.49544, 0.58396, 0.78097, 1.2863", \
-                        "0.44776, 0.45944, 0.48333, 0.52876, 0.61723, 0.81424, 1.3195", \
-                        "0.53275, 0.54441, 0.56831, 0.61373, 0.70214, 0.89916, 1.4044", \
-                        "0.70493, 0.71661, 0.74052, 0.78586, 0.87428, 1.0713, 1.5766", \
-                        "1.0154, 1.0271, 1.0512, 1.0967, 1.1857, 1.3832, 1.8884");
+                    values ("0.40909, 0.42095, 0.44519, 0.49107, 0.58007, 0.77738, 1.2827", \
+                        "0.40845, 0.42029, 0.44451, 0.49040, 0.57936, 0.77673, 1.2820", \
+                        "0.41773, 0.42948, 0.45366, 0.49947, 0.58845, 0.78580, 1.2912", \
+                        "0.45111, 0.46283, 0.48695, 0.53278, 0.62173, 0.81911, 1.3244", \
+                        "0.53600, 0.54781, 0.57197, 0.61771, 0.70662, 0.90402, 1.4093", \
+                        "0.70814, 0.71994, 0.74401, 0.78976, 0.87866, 1.0760, 1.5814", \
+                        "1.0184, 1.0303, 1.0546, 1.1005, 1.1898, 1.3878, 1.8931");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042750, 0.059501, 0.10277, 0.21834, 0.52907, 1.3612, 3.5846", \
-                        "0.042701, 0.059494, 0.10290, 0.21832, 0.52901, 1.3612, 3.5845", \
-                        "0.042841, 0.059421, 0.10287, 0.21831, 0.52899, 1.3611, 3.5845", \
-                        "0.043039, 0.059448, 0.10273, 0.21837, 0.52905, 1.3612, 3.5846", \
-                        "0.045140, 0.061359, 0.10411, 0.21857, 0.52895, 1.3613, 3.5847", \
-                        "0.049890, 0.065407, 0.10673, 0.22024, 0.52992, 1.3613, 3.5844", \
-                        "0.062995, 0.075938, 0.11241, 0.22190, 0.53100, 1.3620, 3.5847");
+                    values ("0.042822, 0.059513, 0.10282, 0.21841, 0.52903, 1.3612, 3.5846", \
+                        "0.042796, 0.059534, 0.10284, 0.21837, 0.52903, 1.3612, 3.5845", \
+                        "0.042855, 0.059538, 0.10283, 0.21841, 0.52907, 1.3611, 3.5845", \
+                        "0.043128, 0.059429, 0.10267, 0.21825, 0.52894, 1.3612, 3.5846", \
+                        "0.045187, 0.061438, 0.10403, 0.21866, 0.52916, 1.3612, 3.5847", \
+                        "0.050036, 0.065417, 0.10668, 0.22013, 0.52973, 1.3613, 3.5846", \
+                        "0.062614, 0.075832, 0.11228, 0.22176, 0.53082, 1.3621, 3.5847");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045537, 0.052327, 0.067727, 0.10234, 0.18709, 0.42032, 1.0763", \
-                        "0.045528, 0.052284, 0.067713, 0.10236, 0.18714, 0.42034, 1.0763", \
-                        "0.045626, 0.052411, 0.067716, 0.10235, 0.18712, 0.42037, 1.0763", \
-                        "0.045674, 0.052308, 0.067747, 0.10235, 0.18715, 0.42037, 1.0763", \
-                        "0.045586, 0.052432, 0.067733, 0.10241, 0.18714, 0.42039, 1.0763", \
-                        "0.045484, 0.052474, 0.067717, 0.10236, 0.18718, 0.42035, 1.0762", \
-                        "0.046098, 0.052600, 0.068218, 0.10304, 0.18817, 0.42110, 1.0762");
+                    values ("0.046148, 0.052801, 0.068352, 0.10307, 0.18783, 0.42075, 1.0763", \
+                        "0.046091, 0.053059, 0.068336, 0.10309, 0.18787, 0.42080, 1.0763", \
+                        "0.046150, 0.052840, 0.068360, 0.10310, 0.18794, 0.42082, 1.0762", \
+                        "0.046132, 0.052956, 0.068354, 0.10312, 0.18791, 0.42081, 1.0763", \
+                        "0.046054, 0.052850, 0.068351, 0.10311, 0.18791, 0.42082, 1.0763", \
+                        "0.046058, 0.053062, 0.068379, 0.10314, 0.18793, 0.42076, 1.0762", \
+                        "0.046345, 0.053305, 0.068868, 0.10377, 0.18887, 0.42147, 1.0764");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019885, 0.021030, 0.023999, 0.031718, 0.052110, 0.10648, 0.25155", \
-                        "0.019817, 0.020957, 0.023925, 0.031662, 0.052053, 0.10642, 0.25150", \
-                        "0.019726, 0.020855, 0.023821, 0.031570, 0.052000, 0.10640, 0.25148", \
-                        "0.019806, 0.020922, 0.023883, 0.031649, 0.052120, 0.10653, 0.25165", \
-                        "0.020840, 0.021949, 0.024889, 0.032636, 0.053141, 0.10761, 0.25272", \
-                        "0.023943, 0.025038, 0.027952, 0.035681, 0.056180, 0.11067, 0.25585", \
-                        "0.031872, 0.032936, 0.035805, 0.043492, 0.063963, 0.11848, 0.26371");
+                    values ("0.019892, 0.021037, 0.024009, 0.031720, 0.052120, 0.10650, 0.25156", \
+                        "0.019831, 0.020966, 0.023933, 0.031653, 0.052065, 0.10645, 0.25152", \
+                        "0.019738, 0.020866, 0.023839, 0.031596, 0.052021, 0.10642, 0.25149", \
+                        "0.019822, 0.020938, 0.023900, 0.031666, 0.052139, 0.10657, 0.25167", \
+                        "0.020870, 0.021980, 0.024917, 0.032661, 0.053170, 0.10764, 0.25275", \
+                        "0.023987, 0.025079, 0.027997, 0.035725, 0.056224, 0.11072, 0.25590", \
+                        "0.031926, 0.032987, 0.035860, 0.043548, 0.064019, 0.11853, 0.26377");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034345, 0.033350, 0.030643, 0.023218, 0.0030349, -0.051271, -0.19641", \
-                        "0.033374, 0.032376, 0.029666, 0.022253, 0.0020591, -0.052250, -0.19739", \
-                        "0.032475, 0.031474, 0.028757, 0.021337, 0.0011362, -0.053172, -0.19831", \
-                        "0.031828, 0.030827, 0.028098, 0.020683, 0.00046966, -0.053860, -0.19892", \
-                        "0.031456, 0.030451, 0.027741, 0.020304, 0.000089184, -0.054201, -0.19934", \
-                        "0.031788, 0.030783, 0.028062, 0.020622, 0.00040550, -0.053893, -0.19902", \
-                        "0.032792, 0.031788, 0.029071, 0.021622, 0.0014049, -0.052892, -0.19802");
+                    values ("0.034611, 0.033615, 0.030909, 0.023481, 0.0032977, -0.051007, -0.19615", \
+                        "0.033655, 0.032655, 0.029946, 0.022538, 0.0023373, -0.051970, -0.19711", \
+                        "0.032759, 0.031759, 0.029037, 0.021620, 0.0014205, -0.052886, -0.19802", \
+                        "0.032118, 0.031115, 0.028389, 0.020979, 0.00075670, -0.053573, -0.19866", \
+                        "0.031741, 0.030739, 0.028030, 0.020602, 0.00037990, -0.053911, -0.19905", \
+                        "0.032083, 0.031077, 0.028354, 0.020915, 0.00070006, -0.053595, -0.19873", \
+                        "0.033091, 0.032092, 0.029369, 0.021924, 0.0017015, -0.052590, -0.19772");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073169, 0.086915, 0.12135, 0.20784, 0.43492, 1.0389, 2.6513", \
-                        "0.078867, 0.092545, 0.12698, 0.21366, 0.44081, 1.0448, 2.6572", \
-                        "0.092138, 0.10570, 0.14014, 0.22705, 0.45455, 1.0587, 2.6712", \
-                        "0.12017, 0.13361, 0.16791, 0.25493, 0.48272, 1.0872, 2.6998", \
-                        "0.16939, 0.18315, 0.21782, 0.30488, 0.53294, 1.1378, 2.7506", \
-                        "0.25817, 0.27264, 0.30798, 0.39548, 0.62396, 1.2291, 2.8423", \
-                        "0.43427, 0.45063, 0.48763, 0.57533, 0.80367, 1.4095, 3.0230");
+                    values ("0.073561, 0.087318, 0.12174, 0.20830, 0.43534, 1.0393, 2.6517", \
+                        "0.079290, 0.092971, 0.12742, 0.21408, 0.44123, 1.0452, 2.6576", \
+                        "0.092581, 0.10616, 0.14059, 0.22753, 0.45498, 1.0592, 2.6716", \
+                        "0.12077, 0.13422, 0.16849, 0.25545, 0.48330, 1.0878, 2.7004", \
+                        "0.17037, 0.18414, 0.21879, 0.30585, 0.53384, 1.1387, 2.7516", \
+                        "0.25976, 0.27422, 0.30956, 0.39701, 0.62549, 1.2306, 2.8438", \
+                        "0.43667, 0.45296, 0.48996, 0.57761, 0.80604, 1.4117, 3.0252");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.40598, 0.41766, 0.44168, 0.48719, 0.57571, 0.77268, 1.2779", \
-                        "0.40523, 0.41692, 0.44089, 0.48642, 0.57492, 0.77191, 1.2771", \
-                        "0.41448, 0.42609, 0.44999, 0.49544, 0.58396, 0.78097, 1.2863", \
-                        "0.44776, 0.45944, 0.48333, 0.52876, 0.61723, 0.81424, 1.3195", \
-                        "0.53275, 0.54441, 0.56831, 0.61373, 0.70214, 0.89916, 1.4044", \
-                        "0.70493, 0.71661, 0.74052, 0.78586, 0.87428, 1.0713, 1.5766", \
-                        "1.0154, 1.0271, 1.0512, 1.0967, 1.1857, 1.3832, 1.8884");
+                    values ("0.40909, 0.42095, 0.44519, 0.49107, 0.58007, 0.77738, 1.2827", \
+                        "0.40845, 0.42029, 0.44451, 0.49040, 0.57936, 0.77673, 1.2820", \
+                        "0.41773, 0.42948, 0.45366, 0.49947, 0.58845, 0.78580, 1.2912", \
+                        "0.45111, 0.46283, 0.48695, 0.53278, 0.62173, 0.81911, 1.3244", \
+                        "0.53600, 0.54781, 0.57197, 0.61771, 0.70662, 0.90402, 1.4093", \
+                        "0.70814, 0.71994, 0.74401, 0.78976, 0.87866, 1.0760, 1.5814", \
+                        "1.0184, 1.0303, 1.0546, 1.1005, 1.1898, 1.3878, 1.8931");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042750, 0.059501, 0.10277, 0.21834, 0.52907, 1.3612, 3.5846", \
-                        "0.042701, 0.059494, 0.10290, 0.21832, 0.52901, 1.3612, 3.5845", \
-                        "0.042841, 0.059421, 0.10287, 0.21831, 0.52899, 1.3611, 3.5845", \
-                        "0.043039, 0.059448, 0.10273, 0.21837, 0.52905, 1.3612, 3.5846", \
-                        "0.045140, 0.061359, 0.10411, 0.21857, 0.52895, 1.3613, 3.5847", \
-                        "0.049890, 0.065407, 0.10673, 0.22024, 0.52992, 1.3613, 3.5844", \
-                        "0.062995, 0.075938, 0.11241, 0.22190, 0.53100, 1.3620, 3.5847");
+                    values ("0.042822, 0.059513, 0.10282, 0.21841, 0.52903, 1.3612, 3.5846", \
+                        "0.042796, 0.059534, 0.10284, 0.21837, 0.52903, 1.3612, 3.5845", \
+                        "0.042855, 0.059538, 0.10283, 0.21841, 0.52907, 1.3611, 3.5845", \
+                        "0.043128, 0.059429, 0.10267, 0.21825, 0.52894, 1.3612, 3.5846", \
+                        "0.045187, 0.061438, 0.10403, 0.21866, 0.52916, 1.3612, 3.5847", \
+                        "0.050036, 0.065417, 0.10668, 0.22013, 0.52973, 1.3613, 3.5846", \
+                        "0.062614, 0.075832, 0.11228, 0.22176, 0.53082, 1.3621, 3.5847");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045537, 0.052327, 0.067727, 0.10234, 0.18709, 0.42032, 1.0763", \
-                        "0.045528, 0.052284, 0.067713, 0.10236, 0.18714, 0.42034, 1.0763", \
-                        "0.045626, 0.052411, 0.067716, 0.10235, 0.18712, 0.42037, 1.0763", \
-                        "0.045674, 0.052308, 0.067747, 0.10235, 0.18715, 0.42037, 1.0763", \
-                        "0.045586, 0.052432, 0.067733, 0.10241, 0.18714, 0.42039, 1.0763", \
-                        "0.045484, 0.052474, 0.067717, 0.10236, 0.18718, 0.42035, 1.0762", \
-                        "0.046098, 0.052600, 0.068218, 0.10304, 0.18817, 0.42110, 1.0762");
+                    values ("0.046148, 0.052801, 0.068352, 0.10307, 0.18783, 0.42075, 1.0763", \
+                        "0.046091, 0.053059, 0.068336, 0.10309, 0.18787, 0.42080, 1.0763", \
+                        "0.046150, 0.052840, 0.068360, 0.10310, 0.18794, 0.42082, 1.0762", \
+                        "0.046132, 0.052956, 0.068354, 0.10312, 0.18791, 0.42081, 1.0763", \
+                        "0.046054, 0.052850, 0.068351, 0.10311, 0.18791, 0.42082, 1.0763", \
+                        "0.046058, 0.053062, 0.068379, 0.10314, 0.18793, 0.42076, 1.0762", \
+                        "0.046345, 0.053305, 0.068868, 0.10377, 0.18887, 0.42147, 1.0764");
                 }
             }
         }

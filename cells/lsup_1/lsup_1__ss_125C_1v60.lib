@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_125C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046402;
-            rise_capacitance : 0.0046440;
-            fall_capacitance : 0.0046364;
+            capacitance : 0.0046238;
+            rise_capacitance : 0.0046244;
+            fall_capacitance : 0.0046232;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068777, 0.080366, 0.10935, 0.18123, 0.36771, 0.86289, 2.1848", \
-                        "0.074246, 0.085779, 0.11476, 0.18674, 0.37328, 0.86848, 2.1904", \
-                        "0.086896, 0.098344, 0.12732, 0.19953, 0.38634, 0.88170, 2.2036", \
-                        "0.11318, 0.12454, 0.15343, 0.22570, 0.41283, 0.90844, 2.2305", \
-                        "0.15711, 0.16902, 0.19846, 0.27111, 0.45844, 0.95435, 2.2767", \
-                        "0.23171, 0.24482, 0.27561, 0.34892, 0.53691, 1.0332, 2.3557", \
-                        "0.36770, 0.38478, 0.41940, 0.49399, 0.68161, 1.1785, 2.5013");
+                    values ("0.069219, 0.080804, 0.10979, 0.18167, 0.36816, 0.86334, 2.1852", \
+                        "0.074689, 0.086214, 0.11522, 0.18720, 0.37374, 0.86894, 2.1909", \
+                        "0.087367, 0.098826, 0.12781, 0.20001, 0.38679, 0.88211, 2.2041", \
+                        "0.11380, 0.12516, 0.15404, 0.22632, 0.41339, 0.90905, 2.2311", \
+                        "0.15812, 0.17002, 0.19945, 0.27211, 0.45944, 0.95536, 2.2776", \
+                        "0.23327, 0.24640, 0.27720, 0.35047, 0.53846, 1.0347, 2.3572", \
+                        "0.37026, 0.38715, 0.42181, 0.49641, 0.68399, 1.1809, 2.5036");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.37048, 0.38273, 0.40814, 0.45738, 0.55483, 0.77560, 1.3460", \
-                        "0.36958, 0.38173, 0.40718, 0.45641, 0.55386, 0.77462, 1.3450", \
-                        "0.37692, 0.38903, 0.41443, 0.46361, 0.56101, 0.78180, 1.3521", \
-                        "0.40550, 0.41757, 0.44296, 0.49209, 0.58948, 0.81028, 1.3807", \
-                        "0.47293, 0.48505, 0.51037, 0.55951, 0.65690, 0.87771, 1.4481", \
-                        "0.58692, 0.59913, 0.62446, 0.67359, 0.77095, 0.99179, 1.5622", \
-                        "0.76382, 0.77595, 0.80144, 0.85081, 0.94872, 1.1707, 1.7420");
+                    values ("0.37324, 0.38553, 0.41121, 0.46082, 0.55874, 0.77984, 1.3503", \
+                        "0.37246, 0.38472, 0.41035, 0.45996, 0.55788, 0.77899, 1.3494", \
+                        "0.37981, 0.39203, 0.41762, 0.46719, 0.56508, 0.78617, 1.3567", \
+                        "0.40837, 0.42058, 0.44616, 0.49567, 0.59355, 0.81471, 1.3851", \
+                        "0.47574, 0.48796, 0.51352, 0.56302, 0.66089, 0.88206, 1.4525", \
+                        "0.58964, 0.60193, 0.62749, 0.67696, 0.77480, 0.99591, 1.5665", \
+                        "0.76632, 0.77863, 0.80432, 0.85402, 0.95243, 1.1747, 1.7460");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037680, 0.051999, 0.089111, 0.18648, 0.44770, 1.1494, 3.0253", \
-                        "0.037591, 0.051897, 0.089148, 0.18621, 0.44760, 1.1494, 3.0253", \
-                        "0.037684, 0.051986, 0.089114, 0.18647, 0.44765, 1.1495, 3.0254", \
-                        "0.038415, 0.052408, 0.089043, 0.18637, 0.44753, 1.1494, 3.0254", \
-                        "0.041587, 0.055287, 0.091140, 0.18714, 0.44770, 1.1494, 3.0253", \
-                        "0.049678, 0.062036, 0.095612, 0.18926, 0.44883, 1.1496, 3.0253", \
-                        "0.070322, 0.080250, 0.10739, 0.19316, 0.44969, 1.1507, 3.0257");
+                    values ("0.037724, 0.051991, 0.089052, 0.18645, 0.44768, 1.1494, 3.0252", \
+                        "0.037644, 0.051998, 0.089154, 0.18618, 0.44758, 1.1494, 3.0253", \
+                        "0.037692, 0.052026, 0.089019, 0.18617, 0.44753, 1.1494, 3.0252", \
+                        "0.038493, 0.052383, 0.089112, 0.18621, 0.44771, 1.1494, 3.0252", \
+                        "0.041624, 0.055331, 0.091307, 0.18703, 0.44771, 1.1495, 3.0254", \
+                        "0.049800, 0.062074, 0.095622, 0.18926, 0.44853, 1.1496, 3.0255", \
+                        "0.070582, 0.080226, 0.10737, 0.19306, 0.44958, 1.1507, 3.0257");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047089, 0.054640, 0.071952, 0.11152, 0.20948, 0.48055, 1.2372", \
-                        "0.047051, 0.054737, 0.071961, 0.11146, 0.20952, 0.48054, 1.2375", \
-                        "0.047058, 0.054693, 0.072007, 0.11151, 0.20959, 0.48032, 1.2374", \
-                        "0.047027, 0.054714, 0.071959, 0.11152, 0.20957, 0.48057, 1.2374", \
-                        "0.047035, 0.054562, 0.071951, 0.11154, 0.20950, 0.48042, 1.2372", \
-                        "0.047170, 0.054859, 0.072118, 0.11168, 0.20965, 0.48048, 1.2374", \
-                        "0.047403, 0.055107, 0.072495, 0.11223, 0.21069, 0.48251, 1.2383");
+                    values ("0.047540, 0.055252, 0.072568, 0.11220, 0.21026, 0.48095, 1.2372", \
+                        "0.047520, 0.055189, 0.072569, 0.11224, 0.21028, 0.48095, 1.2372", \
+                        "0.047515, 0.055171, 0.072542, 0.11223, 0.21024, 0.48089, 1.2374", \
+                        "0.047523, 0.055144, 0.072646, 0.11226, 0.21031, 0.48081, 1.2376", \
+                        "0.047522, 0.055171, 0.072664, 0.11226, 0.21025, 0.48082, 1.2375", \
+                        "0.047720, 0.055237, 0.072752, 0.11235, 0.21041, 0.48091, 1.2372", \
+                        "0.047841, 0.055569, 0.073065, 0.11297, 0.21142, 0.48273, 1.2382");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020607, 0.021771, 0.024752, 0.032471, 0.052875, 0.10725, 0.25237", \
-                        "0.020528, 0.021677, 0.024648, 0.032384, 0.052796, 0.10718, 0.25229", \
-                        "0.020440, 0.021586, 0.024561, 0.032311, 0.052755, 0.10715, 0.25228", \
-                        "0.020593, 0.021715, 0.024684, 0.032454, 0.052943, 0.10737, 0.25248", \
-                        "0.021854, 0.022952, 0.025886, 0.033656, 0.054158, 0.10863, 0.25379", \
-                        "0.025440, 0.026506, 0.029391, 0.037119, 0.057619, 0.11214, 0.25734", \
-                        "0.034195, 0.035221, 0.038042, 0.045692, 0.066139, 0.12066, 0.26595");
+                    values ("0.020627, 0.021760, 0.024756, 0.032467, 0.052873, 0.10722, 0.25238", \
+                        "0.020535, 0.021682, 0.024663, 0.032390, 0.052803, 0.10718, 0.25231", \
+                        "0.020457, 0.021586, 0.024568, 0.032325, 0.052755, 0.10716, 0.25229", \
+                        "0.020604, 0.021726, 0.024691, 0.032468, 0.052947, 0.10736, 0.25253", \
+                        "0.021874, 0.022973, 0.025901, 0.033676, 0.054181, 0.10865, 0.25381", \
+                        "0.025475, 0.026540, 0.029425, 0.037153, 0.057649, 0.11217, 0.25738", \
+                        "0.034250, 0.035276, 0.038096, 0.045748, 0.066195, 0.12072, 0.26600");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035723, 0.034711, 0.032002, 0.024600, 0.0044345, -0.049816, -0.19498", \
-                        "0.034762, 0.033750, 0.031049, 0.023630, 0.0034713, -0.050815, -0.19596", \
-                        "0.033798, 0.032782, 0.030070, 0.022652, 0.0024725, -0.051835, -0.19688", \
-                        "0.033091, 0.032080, 0.029352, 0.021933, 0.0017481, -0.052534, -0.19765", \
-                        "0.033001, 0.031978, 0.029243, 0.021824, 0.0016375, -0.052627, -0.19775", \
-                        "0.033541, 0.032524, 0.029789, 0.022359, 0.0021727, -0.052097, -0.19722", \
-                        "0.035228, 0.034203, 0.031465, 0.024036, 0.0038508, -0.050422, -0.19552");
+                    values ("0.036003, 0.034990, 0.032280, 0.024877, 0.0047116, -0.049529, -0.19470", \
+                        "0.035059, 0.034043, 0.031327, 0.023924, 0.0037684, -0.050538, -0.19565", \
+                        "0.034103, 0.033087, 0.030362, 0.022953, 0.0027679, -0.051506, -0.19664", \
+                        "0.033398, 0.032386, 0.029654, 0.022238, 0.0020511, -0.052238, -0.19738", \
+                        "0.033306, 0.032284, 0.029549, 0.022127, 0.0019442, -0.052319, -0.19744", \
+                        "0.033852, 0.032834, 0.030094, 0.022671, 0.0024825, -0.051786, -0.19691", \
+                        "0.035530, 0.034502, 0.031767, 0.024333, 0.0041541, -0.050116, -0.19522");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068777, 0.080366, 0.10935, 0.18123, 0.36771, 0.86289, 2.1848", \
-                        "0.074246, 0.085779, 0.11476, 0.18674, 0.37328, 0.86848, 2.1904", \
-                        "0.086896, 0.098344, 0.12732, 0.19953, 0.38634, 0.88170, 2.2036", \
-                        "0.11318, 0.12454, 0.15343, 0.22570, 0.41283, 0.90844, 2.2305", \
-                        "0.15711, 0.16902, 0.19846, 0.27111, 0.45844, 0.95435, 2.2767", \
-                        "0.23171, 0.24482, 0.27561, 0.34892, 0.53691, 1.0332, 2.3557", \
-                        "0.36770, 0.38478, 0.41940, 0.49399, 0.68161, 1.1785, 2.5013");
+                    values ("0.069219, 0.080804, 0.10979, 0.18167, 0.36816, 0.86334, 2.1852", \
+                        "0.074689, 0.086214, 0.11522, 0.18720, 0.37374, 0.86894, 2.1909", \
+                        "0.087367, 0.098826, 0.12781, 0.20001, 0.38679, 0.88211, 2.2041", \
+                        "0.11380, 0.12516, 0.15404, 0.22632, 0.41339, 0.90905, 2.2311", \
+                        "0.15812, 0.17002, 0.19945, 0.27211, 0.45944, 0.95536, 2.2776", \
+                        "0.23327, 0.24640, 0.27720, 0.35047, 0.53846, 1.0347, 2.3572", \
+                        "0.37026, 0.38715, 0.42181, 0.49641, 0.68399, 1.1809, 2.5036");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.37048, 0.38273, 0.40814, 0.45738, 0.55483, 0.77560, 1.3460", \
-                        "0.36958, 0.38173, 0.40718, 0.45641, 0.55386, 0.77462, 1.3450", \
-                        "0.37692, 0.38903, 0.41443, 0.46361, 0.56101, 0.78180, 1.3521", \
-                        "0.40550, 0.41757, 0.44296, 0.49209, 0.58948, 0.81028, 1.3807", \
-                        "0.47293, 0.48505, 0.51037, 0.55951, 0.65690, 0.87771, 1.4481", \
-                        "0.58692, 0.59913, 0.62446, 0.67359, 0.77095, 0.99179, 1.5622", \
-                        "0.76382, 0.77595, 0.80144, 0.85081, 0.94872, 1.1707, 1.7420");
+                    values ("0.37324, 0.38553, 0.41121, 0.46082, 0.55874, 0.77984, 1.3503", \
+                        "0.37246, 0.38472, 0.41035, 0.45996, 0.55788, 0.77899, 1.3494", \
+                        "0.37981, 0.39203, 0.41762, 0.46719, 0.56508, 0.78617, 1.3567", \
+                        "0.40837, 0.42058, 0.44616, 0.49567, 0.59355, 0.81471, 1.3851", \
+                        "0.47574, 0.48796, 0.51352, 0.56302, 0.66089, 0.88206, 1.4525", \
+                        "0.58964, 0.60193, 0.62749, 0.67696, 0.77480, 0.99591, 1.5665", \
+                        "0.76632, 0.77863, 0.80432, 0.85402, 0.95243, 1.1747, 1.7460");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037680, 0.051999, 0.089111, 0.18648, 0.44770, 1.1494, 3.0253", \
-                        "0.037591, 0.051897, 0.089148, 0.18621, 0.44760, 1.1494, 3.0253", \
-                        "0.037684, 0.051986, 0.089114, 0.18647, 0.44765, 1.1495, 3.0254", \
-                        "0.038415, 0.052408, 0.089043, 0.18637, 0.44753, 1.1494, 3.0254", \
-                        "0.041587, 0.055287, 0.091140, 0.18714, 0.44770, 1.1494, 3.0253", \
-                        "0.049678, 0.062036, 0.095612, 0.18926, 0.44883, 1.1496, 3.0253", \
-                        "0.070322, 0.080250, 0.10739, 0.19316, 0.44969, 1.1507, 3.0257");
+                    values ("0.037724, 0.051991, 0.089052, 0.18645, 0.44768, 1.1494, 3.0252", \
+                        "0.037644, 0.051998, 0.089154, 0.18618, 0.44758, 1.1494, 3.0253", \
+                        "0.037692, 0.052026, 0.089019, 0.18617, 0.44753, 1.1494, 3.0252", \
+                        "0.038493, 0.052383, 0.089112, 0.18621, 0.44771, 1.1494, 3.0252", \
+                        "0.041624, 0.055331, 0.091307, 0.18703, 0.44771, 1.1495, 3.0254", \
+                        "0.049800, 0.062074, 0.095622, 0.18926, 0.44853, 1.1496, 3.0255", \
+                        "0.070582, 0.080226, 0.10737, 0.19306, 0.44958, 1.1507, 3.0257");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047089, 0.054640, 0.071952, 0.11152, 0.20948, 0.48055, 1.2372", \
-                        "0.047051, 0.054737, 0.071961, 0.11146, 0.20952, 0.48054, 1.2375", \
-                        "0.047058, 0.054693, 0.072007, 0.11151, 0.20959, 0.48032, 1.2374", \
-                        "0.047027, 0.054714, 0.071959, 0.11152, 0.20957, 0.48057, 1.2374", \
-                        "0.047035, 0.054562, 0.071951, 0.11154, 0.20950, 0.48042, 1.2372", \
-                        "0.047170, 0.054859, 0.072118, 0.11168, 0.20965, 0.48048, 1.2374", \
-                        "0.047403, 0.055107, 0.072495, 0.11223, 0.21069, 0.48251, 1.2383");
+                    values ("0.047540, 0.055252, 0.072568, 0.11220, 0.21026, 0.48095, 1.2372", \
+                        "0.047520, 0.055189, 0.072569, 0.11224, 0.21028, 0.48095, 1.2372", \
+                        "0.047515, 0.055171, 0.072542, 0.11223, 0.21024, 0.48089, 1.2374", \
+                        "0.047523, 0.055144, 0.072646, 0.11226, 0.21031, 0.48081, 1.2376", \
+                        "0.047522, 0.055171, 0.072664, 0.11226, 0.21025, 0.48082, 1.2375", \
+                        "0.047720, 0.055237, 0.072752, 0.11235, 0.21041, 0.48091, 1.2372", \
+                        "0.047841, 0.055569, 0.073065, 0.11297, 0.21142, 0.48273, 1.2382");
                 }
             }
         }

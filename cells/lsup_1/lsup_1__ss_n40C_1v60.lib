@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044514;
-            rise_capacitance : 0.0044489;
-            fall_capacitance : 0.0044539;
+            capacitance : 0.0044313;
+            rise_capacitance : 0.0044292;
+            fall_capacitance : 0.0044334;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.078263, 0.094343, 0.13464, 0.23738, 0.50820, 1.2292, 3.1542", \
-                        "0.084097, 0.10010, 0.14040, 0.24331, 0.51429, 1.2354, 3.1604", \
-                        "0.097715, 0.11355, 0.15384, 0.25702, 0.52842, 1.2497, 3.1748", \
-                        "0.12669, 0.14242, 0.18249, 0.28576, 0.55751, 1.2792, 3.2044", \
-                        "0.17930, 0.19520, 0.23548, 0.33865, 0.61061, 1.3327, 3.2583", \
-                        "0.27769, 0.29403, 0.33465, 0.43807, 0.71027, 1.4326, 3.3586", \
-                        "0.47910, 0.49629, 0.53764, 0.64086, 0.91299, 1.6359, 3.5622");
+                    values ("0.078646, 0.094677, 0.13502, 0.23773, 0.50858, 1.2296, 3.1547", \
+                        "0.084490, 0.10043, 0.14078, 0.24366, 0.51467, 1.2358, 3.1608", \
+                        "0.098098, 0.11394, 0.15426, 0.25745, 0.52881, 1.2501, 3.1752", \
+                        "0.12727, 0.14296, 0.18305, 0.28632, 0.55807, 1.2798, 3.2050", \
+                        "0.18024, 0.19615, 0.23642, 0.33959, 0.61151, 1.3336, 3.2592", \
+                        "0.27924, 0.29555, 0.33618, 0.43955, 0.71171, 1.4341, 3.3601", \
+                        "0.48136, 0.49855, 0.53988, 0.64307, 0.91523, 1.6380, 3.5644");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.43762, 0.44875, 0.47146, 0.51422, 0.59615, 0.77555, 1.2331", \
-                        "0.43700, 0.44814, 0.47090, 0.51360, 0.59549, 0.77496, 1.2325", \
-                        "0.44781, 0.45890, 0.48161, 0.52425, 0.60616, 0.78561, 1.2431", \
-                        "0.48469, 0.49577, 0.51846, 0.56113, 0.64296, 0.82243, 1.2799", \
-                        "0.57840, 0.58950, 0.61216, 0.65478, 0.73658, 0.91611, 1.3737", \
-                        "0.78988, 0.80100, 0.82362, 0.86621, 0.94797, 1.1274, 1.5849", \
-                        "1.2050, 1.2162, 1.2389, 1.2817, 1.3637, 1.5431, 2.0004");
+                    values ("0.44111, 0.45238, 0.47535, 0.51849, 0.60088, 0.78066, 1.2382", \
+                        "0.44059, 0.45189, 0.47486, 0.51794, 0.60031, 0.78016, 1.2377", \
+                        "0.45139, 0.46269, 0.48555, 0.52861, 0.61098, 0.79084, 1.2484", \
+                        "0.48835, 0.49953, 0.52248, 0.56549, 0.64782, 0.82766, 1.2852", \
+                        "0.58206, 0.59324, 0.61616, 0.65916, 0.74145, 0.92133, 1.3789", \
+                        "0.79345, 0.80464, 0.82754, 0.87048, 0.95275, 1.1326, 1.5901", \
+                        "1.2084, 1.2197, 1.2428, 1.2859, 1.3683, 1.5481, 2.0054");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048853, 0.068239, 0.11907, 0.25558, 0.62208, 1.6023, 4.2210", \
-                        "0.048889, 0.068310, 0.11911, 0.25553, 0.62205, 1.6023, 4.2211", \
-                        "0.048950, 0.068312, 0.11912, 0.25546, 0.62200, 1.6023, 4.2210", \
-                        "0.048930, 0.068204, 0.11902, 0.25551, 0.62207, 1.6023, 4.2211", \
-                        "0.050574, 0.069667, 0.11992, 0.25572, 0.62201, 1.6023, 4.2211", \
-                        "0.053742, 0.072288, 0.12167, 0.25686, 0.62265, 1.6023, 4.2210", \
-                        "0.061438, 0.078115, 0.12474, 0.25787, 0.62349, 1.6030, 4.2212");
+                    values ("0.048908, 0.068265, 0.11908, 0.25548, 0.62206, 1.6023, 4.2211", \
+                        "0.048927, 0.068312, 0.11912, 0.25548, 0.62203, 1.6023, 4.2211", \
+                        "0.048966, 0.068318, 0.11908, 0.25550, 0.62206, 1.6023, 4.2210", \
+                        "0.048965, 0.068200, 0.11899, 0.25550, 0.62207, 1.6023, 4.2211", \
+                        "0.050595, 0.069650, 0.11983, 0.25568, 0.62210, 1.6023, 4.2210", \
+                        "0.053722, 0.072299, 0.12162, 0.25687, 0.62251, 1.6023, 4.2211", \
+                        "0.061358, 0.078136, 0.12468, 0.25780, 0.62346, 1.6030, 4.2212");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044075, 0.050496, 0.064692, 0.096146, 0.17155, 0.37830, 0.96351", \
-                        "0.044127, 0.050471, 0.064804, 0.096144, 0.17150, 0.37830, 0.96348", \
-                        "0.043951, 0.050572, 0.064810, 0.096185, 0.17154, 0.37831, 0.96356", \
-                        "0.044150, 0.050600, 0.064783, 0.096199, 0.17157, 0.37831, 0.96358", \
-                        "0.044111, 0.050468, 0.064833, 0.096186, 0.17159, 0.37831, 0.96352", \
-                        "0.043966, 0.050300, 0.064819, 0.096216, 0.17156, 0.37832, 0.96360", \
-                        "0.044384, 0.050699, 0.065111, 0.096564, 0.17177, 0.37835, 0.96349");
+                    values ("0.044469, 0.051041, 0.065408, 0.096842, 0.17231, 0.37874, 0.96367", \
+                        "0.044590, 0.051015, 0.065398, 0.096860, 0.17227, 0.37874, 0.96358", \
+                        "0.044527, 0.050890, 0.065305, 0.096935, 0.17229, 0.37875, 0.96361", \
+                        "0.044506, 0.051068, 0.065452, 0.096970, 0.17231, 0.37876, 0.96362", \
+                        "0.044602, 0.051133, 0.065392, 0.096966, 0.17234, 0.37875, 0.96364", \
+                        "0.044452, 0.051053, 0.065455, 0.096938, 0.17234, 0.37879, 0.96366", \
+                        "0.044827, 0.051473, 0.065872, 0.097319, 0.17248, 0.37884, 0.96361");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019410, 0.020552, 0.023515, 0.031223, 0.051620, 0.10599, 0.25094", \
-                        "0.019357, 0.020491, 0.023452, 0.031171, 0.051583, 0.10596, 0.25091", \
-                        "0.019236, 0.020361, 0.023329, 0.031065, 0.051505, 0.10590, 0.25086", \
-                        "0.019292, 0.020407, 0.023370, 0.031113, 0.051592, 0.10601, 0.25099", \
-                        "0.020226, 0.021332, 0.024266, 0.032000, 0.052496, 0.10696, 0.25196", \
-                        "0.023017, 0.024108, 0.027029, 0.034746, 0.055237, 0.10973, 0.25480", \
-                        "0.030294, 0.031360, 0.034245, 0.041927, 0.062387, 0.11689, 0.26207");
+                    values ("0.019418, 0.020560, 0.023529, 0.031224, 0.051636, 0.10600, 0.25095", \
+                        "0.019364, 0.020500, 0.023463, 0.031173, 0.051583, 0.10597, 0.25092", \
+                        "0.019252, 0.020375, 0.023325, 0.031081, 0.051527, 0.10591, 0.25088", \
+                        "0.019317, 0.020434, 0.023383, 0.031136, 0.051616, 0.10603, 0.25103", \
+                        "0.020261, 0.021366, 0.024300, 0.032033, 0.052531, 0.10699, 0.25201", \
+                        "0.023065, 0.024158, 0.027079, 0.034797, 0.055287, 0.10978, 0.25485", \
+                        "0.030353, 0.031420, 0.034304, 0.041986, 0.062443, 0.11695, 0.26213");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033497, 0.032489, 0.029777, 0.022341, 0.0021223, -0.052217, -0.19736", \
-                        "0.032514, 0.031522, 0.028807, 0.021362, 0.0011253, -0.053196, -0.19832", \
-                        "0.031687, 0.030683, 0.027952, 0.020510, 0.00027478, -0.054067, -0.19913", \
-                        "0.031108, 0.030108, 0.027381, 0.019926, -0.00031114, -0.054644, -0.19976", \
-                        "0.030686, 0.029679, 0.026958, 0.019488, -0.00076314, -0.055070, -0.20026", \
-                        "0.030866, 0.029858, 0.027121, 0.019654, -0.00059674, -0.054912, -0.20007", \
-                        "0.031652, 0.030646, 0.027908, 0.020442, 0.00019238, -0.054127, -0.19927");
+                    values ("0.033751, 0.032757, 0.030023, 0.022595, 0.0023637, -0.051963, -0.19712", \
+                        "0.032794, 0.031793, 0.029072, 0.021629, 0.0013949, -0.052928, -0.19808", \
+                        "0.031973, 0.030956, 0.028238, 0.020785, 0.00055142, -0.053780, -0.19893", \
+                        "0.031387, 0.030373, 0.027655, 0.020201, -0.000043616, -0.054368, -0.19947", \
+                        "0.030970, 0.029955, 0.027222, 0.019765, -0.00048490, -0.054803, -0.19999", \
+                        "0.031146, 0.030139, 0.027402, 0.019932, -0.00031482, -0.054631, -0.19978", \
+                        "0.031942, 0.030930, 0.028193, 0.020729, 0.00048006, -0.053841, -0.19898");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.078263, 0.094343, 0.13464, 0.23738, 0.50820, 1.2292, 3.1542", \
-                        "0.084097, 0.10010, 0.14040, 0.24331, 0.51429, 1.2354, 3.1604", \
-                        "0.097715, 0.11355, 0.15384, 0.25702, 0.52842, 1.2497, 3.1748", \
-                        "0.12669, 0.14242, 0.18249, 0.28576, 0.55751, 1.2792, 3.2044", \
-                        "0.17930, 0.19520, 0.23548, 0.33865, 0.61061, 1.3327, 3.2583", \
-                        "0.27769, 0.29403, 0.33465, 0.43807, 0.71027, 1.4326, 3.3586", \
-                        "0.47910, 0.49629, 0.53764, 0.64086, 0.91299, 1.6359, 3.5622");
+                    values ("0.078646, 0.094677, 0.13502, 0.23773, 0.50858, 1.2296, 3.1547", \
+                        "0.084490, 0.10043, 0.14078, 0.24366, 0.51467, 1.2358, 3.1608", \
+                        "0.098098, 0.11394, 0.15426, 0.25745, 0.52881, 1.2501, 3.1752", \
+                        "0.12727, 0.14296, 0.18305, 0.28632, 0.55807, 1.2798, 3.2050", \
+                        "0.18024, 0.19615, 0.23642, 0.33959, 0.61151, 1.3336, 3.2592", \
+                        "0.27924, 0.29555, 0.33618, 0.43955, 0.71171, 1.4341, 3.3601", \
+                        "0.48136, 0.49855, 0.53988, 0.64307, 0.91523, 1.6380, 3.5644");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.43762, 0.44875, 0.47146, 0.51422, 0.59615, 0.77555, 1.2331", \
-                        "0.43700, 0.44814, 0.47090, 0.51360, 0.59549, 0.77496, 1.2325", \
-                        "0.44781, 0.45890, 0.48161, 0.52425, 0.60616, 0.78561, 1.2431", \
-                        "0.48469, 0.49577, 0.51846, 0.56113, 0.64296, 0.82243, 1.2799", \
-                        "0.57840, 0.58950, 0.61216, 0.65478, 0.73658, 0.91611, 1.3737", \
-                        "0.78988, 0.80100, 0.82362, 0.86621, 0.94797, 1.1274, 1.5849", \
-                        "1.2050, 1.2162, 1.2389, 1.2817, 1.3637, 1.5431, 2.0004");
+                    values ("0.44111, 0.45238, 0.47535, 0.51849, 0.60088, 0.78066, 1.2382", \
+                        "0.44059, 0.45189, 0.47486, 0.51794, 0.60031, 0.78016, 1.2377", \
+                        "0.45139, 0.46269, 0.48555, 0.52861, 0.61098, 0.79084, 1.2484", \
+                        "0.48835, 0.49953, 0.52248, 0.56549, 0.64782, 0.82766, 1.2852", \
+                        "0.58206, 0.59324, 0.61616, 0.65916, 0.74145, 0.92133, 1.3789", \
+                        "0.79345, 0.80464, 0.82754, 0.87048, 0.95275, 1.1326, 1.5901", \
+                        "1.2084, 1.2197, 1.2428, 1.2859, 1.3683, 1.5481, 2.0054");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048853, 0.068239, 0.11907, 0.25558, 0.62208, 1.6023, 4.2210", \
-                        "0.048889, 0.068310, 0.11911, 0.25553, 0.62205, 1.6023, 4.2211", \
-                        "0.048950, 0.068312, 0.11912, 0.25546, 0.62200, 1.6023, 4.2210", \
-                        "0.048930, 0.068204, 0.11902, 0.25551, 0.62207, 1.6023, 4.2211", \
-                        "0.050574, 0.069667, 0.11992, 0.25572, 0.62201, 1.6023, 4.2211", \
-                        "0.053742, 0.072288, 0.12167, 0.25686, 0.62265, 1.6023, 4.2210", \
-                        "0.061438, 0.078115, 0.12474, 0.25787, 0.62349, 1.6030, 4.2212");
+                    values ("0.048908, 0.068265, 0.11908, 0.25548, 0.62206, 1.6023, 4.2211", \
+                        "0.048927, 0.068312, 0.11912, 0.25548, 0.62203, 1.6023, 4.2211", \
+                        "0.048966, 0.068318, 0.11908, 0.25550, 0.62206, 1.6023, 4.2210", \
+                        "0.048965, 0.068200, 0.11899, 0.25550, 0.62207, 1.6023, 4.2211", \
+                        "0.050595, 0.069650, 0.11983, 0.25568, 0.62210, 1.6023, 4.2210", \
+                        "0.053722, 0.072299, 0.12162, 0.25687, 0.62251, 1.6023, 4.2211", \
+                        "0.061358, 0.078136, 0.12468, 0.25780, 0.62346, 1.6030, 4.2212");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044075, 0.050496, 0.064692, 0.096146, 0.17155, 0.37830, 0.96351", \
-                        "0.044127, 0.050471, 0.064804, 0.096144, 0.17150, 0.37830, 0.96348", \
-                        "0.043951, 0.050572, 0.064810, 0.096185, 0.17154, 0.37831, 0.96356", \
-                        "0.044150, 0.050600, 0.064783, 0.096199, 0.17157, 0.37831, 0.96358", \
-                        "0.044111, 0.050468, 0.064833, 0.096186, 0.17159, 0.37831, 0.96352", \
-                        "0.043966, 0.050300, 0.064819, 0.096216, 0.17156, 0.37832, 0.96360", \
-                        "0.044384, 0.050699, 0.065111, 0.096564, 0.17177, 0.37835, 0.96349");
+                    values ("0.044469, 0.051041, 0.065408, 0.096842, 0.17231, 0.37874, 0.96367", \
+                        "0.044590, 0.051015, 0.065398, 0.096860, 0.17227, 0.37874, 0.96358", \
+                        "0.044527, 0.050890, 0.065305, 0.096935, 0.17229, 0.37875, 0.96361", \
+                        "0.044506, 0.051068, 0.065452, 0.096970, 0.17231, 0.37876, 0.96362", \
+                        "0.044602, 0.051133, 0.065392, 0.096966, 0.17234, 0.37875, 0.96364", \
+                        "0.044452, 0.051053, 0.065455, 0.096938, 0.17234, 0.37879, 0.96366", \
+                        "0.044827, 0.051473, 0.065872, 0.097319, 0.17248, 0.37884, 0.96361");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_027C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047414;
-            rise_capacitance : 0.0047406;
-            fall_capacitance : 0.0047421;
+            capacitance : 0.0047211;
+            rise_capacitance : 0.0047203;
+            fall_capacitance : 0.0047218;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_027C_1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.11942;
+            max_capacitance : 0.11943;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046087, 0.054575, 0.075871, 0.12914, 0.26809, 0.63742, 1.6232", \
-                        "0.051026, 0.059427, 0.080713, 0.13411, 0.27314, 0.64258, 1.6284", \
-                        "0.061870, 0.070176, 0.091390, 0.14490, 0.28426, 0.65381, 1.6397", \
-                        "0.079742, 0.088130, 0.10943, 0.16290, 0.30246, 0.67227, 1.6582", \
-                        "0.10697, 0.11568, 0.13720, 0.19089, 0.33068, 0.70073, 1.6869", \
-                        "0.14911, 0.15922, 0.18179, 0.23545, 0.37514, 0.74555, 1.7320", \
-                        "0.22062, 0.23414, 0.26028, 0.31421, 0.45327, 0.82352, 1.8103");
+                    values ("0.046345, 0.054822, 0.076128, 0.12942, 0.26838, 0.63768, 1.6235", \
+                        "0.051303, 0.059709, 0.080982, 0.13437, 0.27348, 0.64286, 1.6287", \
+                        "0.062199, 0.070496, 0.091710, 0.14522, 0.28453, 0.65406, 1.6399", \
+                        "0.080259, 0.088654, 0.10993, 0.16337, 0.30296, 0.67272, 1.6588", \
+                        "0.10777, 0.11650, 0.13801, 0.19169, 0.33149, 0.70153, 1.6877", \
+                        "0.15036, 0.16050, 0.18306, 0.23671, 0.37639, 0.74683, 1.7332", \
+                        "0.22245, 0.23608, 0.26207, 0.31602, 0.45504, 0.82527, 1.8122");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22819, 0.23614, 0.25266, 0.28435, 0.34685, 0.48830, 0.85388", \
-                        "0.22912, 0.23703, 0.25353, 0.28519, 0.34768, 0.48914, 0.85475", \
-                        "0.23935, 0.24724, 0.26371, 0.29532, 0.35780, 0.49929, 0.86484", \
-                        "0.26913, 0.27707, 0.29353, 0.32513, 0.38759, 0.52911, 0.89476", \
-                        "0.32717, 0.33509, 0.35153, 0.38313, 0.44558, 0.58712, 0.95276", \
-                        "0.42169, 0.42970, 0.44626, 0.47808, 0.54099, 0.68283, 1.0485", \
-                        "0.58067, 0.58860, 0.60509, 0.63680, 0.69950, 0.84147, 1.2083");
+                    values ("0.22987, 0.23788, 0.25455, 0.28648, 0.34930, 0.49100, 0.85658", \
+                        "0.23083, 0.23882, 0.25545, 0.28736, 0.35015, 0.49186, 0.85751", \
+                        "0.24104, 0.24902, 0.26563, 0.29749, 0.36028, 0.50201, 0.86762", \
+                        "0.27082, 0.27884, 0.29544, 0.32729, 0.39007, 0.53180, 0.89749", \
+                        "0.32879, 0.33678, 0.35337, 0.38521, 0.44799, 0.58974, 0.95541", \
+                        "0.42326, 0.43133, 0.44803, 0.48010, 0.54331, 0.68537, 1.0509", \
+                        "0.58208, 0.59009, 0.60672, 0.63869, 0.70171, 0.84389, 1.2107");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025891, 0.036604, 0.064214, 0.13738, 0.33374, 0.86004, 2.2665", \
-                        "0.025982, 0.036583, 0.064265, 0.13737, 0.33386, 0.86020, 2.2663", \
-                        "0.026018, 0.036633, 0.064257, 0.13744, 0.33399, 0.86009, 2.2664", \
-                        "0.027249, 0.037609, 0.064754, 0.13752, 0.33399, 0.86025, 2.2661", \
-                        "0.030223, 0.039842, 0.066219, 0.13826, 0.33400, 0.86003, 2.2665", \
-                        "0.038908, 0.047021, 0.070055, 0.13936, 0.33457, 0.86034, 2.2664", \
-                        "0.056893, 0.063236, 0.080284, 0.14181, 0.33506, 0.86105, 2.2669");
+                    values ("0.025958, 0.036567, 0.064173, 0.13736, 0.33399, 0.86017, 2.2663", \
+                        "0.025977, 0.036578, 0.064256, 0.13732, 0.33387, 0.86014, 2.2661", \
+                        "0.026095, 0.036625, 0.064252, 0.13737, 0.33370, 0.86024, 2.2662", \
+                        "0.027280, 0.037601, 0.064680, 0.13729, 0.33397, 0.86006, 2.2664", \
+                        "0.030212, 0.039879, 0.066202, 0.13817, 0.33425, 0.86009, 2.2661", \
+                        "0.038989, 0.047120, 0.070102, 0.13938, 0.33458, 0.86055, 2.2662", \
+                        "0.056662, 0.063045, 0.080241, 0.14175, 0.33488, 0.86107, 2.2665");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029681, 0.034634, 0.045661, 0.070628, 0.13218, 0.30226, 0.77836", \
-                        "0.029700, 0.034640, 0.045678, 0.070659, 0.13221, 0.30224, 0.77843", \
-                        "0.029690, 0.034600, 0.045658, 0.070672, 0.13221, 0.30228, 0.77834", \
-                        "0.029675, 0.034644, 0.045675, 0.070681, 0.13220, 0.30223, 0.77850", \
-                        "0.029684, 0.034649, 0.045700, 0.070689, 0.13222, 0.30225, 0.77843", \
-                        "0.029923, 0.034914, 0.046091, 0.071253, 0.13297, 0.30259, 0.77843", \
-                        "0.029803, 0.034819, 0.045895, 0.070971, 0.13269, 0.30326, 0.77986");
+                    values ("0.029973, 0.034979, 0.046054, 0.071129, 0.13268, 0.30249, 0.77839", \
+                        "0.029976, 0.034961, 0.046075, 0.071147, 0.13270, 0.30253, 0.77849", \
+                        "0.029981, 0.034941, 0.046072, 0.071161, 0.13271, 0.30249, 0.77840", \
+                        "0.029970, 0.034932, 0.046042, 0.071164, 0.13271, 0.30248, 0.77851", \
+                        "0.029971, 0.034984, 0.046103, 0.071181, 0.13270, 0.30250, 0.77845", \
+                        "0.030223, 0.035286, 0.046479, 0.071713, 0.13344, 0.30285, 0.77846", \
+                        "0.030109, 0.035165, 0.046308, 0.071466, 0.13319, 0.30350, 0.77978");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024837, 0.026311, 0.030110, 0.039920, 0.065760, 0.13459, 0.31830", \
-                        "0.024765, 0.026234, 0.030015, 0.039851, 0.065703, 0.13457, 0.31828", \
-                        "0.024768, 0.026222, 0.029992, 0.039859, 0.065773, 0.13466, 0.31839", \
-                        "0.025536, 0.026947, 0.030691, 0.040550, 0.066509, 0.13545, 0.31921", \
-                        "0.028099, 0.029479, 0.033180, 0.043001, 0.068970, 0.13796, 0.32178", \
-                        "0.034500, 0.035840, 0.039456, 0.049207, 0.075133, 0.14417, 0.32802", \
-                        "0.049624, 0.050877, 0.054401, 0.064020, 0.089874, 0.15887, 0.34280");
+                    values ("0.024839, 0.026310, 0.030108, 0.039927, 0.065758, 0.13459, 0.31831", \
+                        "0.024768, 0.026228, 0.030013, 0.039854, 0.065717, 0.13457, 0.31833", \
+                        "0.024779, 0.026216, 0.029994, 0.039858, 0.065778, 0.13466, 0.31843", \
+                        "0.025547, 0.026964, 0.030705, 0.040551, 0.066520, 0.13547, 0.31920", \
+                        "0.028125, 0.029506, 0.033204, 0.043024, 0.068992, 0.13799, 0.32178", \
+                        "0.034546, 0.035878, 0.039503, 0.049252, 0.075181, 0.14422, 0.32807", \
+                        "0.049694, 0.050944, 0.054470, 0.064088, 0.089942, 0.15894, 0.34287");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044094, 0.042840, 0.039405, 0.030042, 0.0045058, -0.064188, -0.24775", \
-                        "0.042829, 0.041541, 0.038117, 0.028738, 0.0031821, -0.065533, -0.24938", \
-                        "0.041835, 0.040545, 0.037110, 0.027729, 0.0021683, -0.066539, -0.25026", \
-                        "0.041350, 0.040067, 0.036624, 0.027233, 0.0016663, -0.067036, -0.25073", \
-                        "0.041752, 0.040475, 0.037026, 0.027625, 0.0020632, -0.066629, -0.25030", \
-                        "0.043072, 0.041786, 0.038334, 0.028932, 0.0033623, -0.065333, -0.24897", \
-                        "0.046172, 0.044890, 0.041437, 0.032032, 0.0064507, -0.062243, -0.24586");
+                    values ("0.044474, 0.043220, 0.039785, 0.030422, 0.0048946, -0.063844, -0.24735", \
+                        "0.043208, 0.041931, 0.038508, 0.029114, 0.0035709, -0.065141, -0.24901", \
+                        "0.042230, 0.040942, 0.037501, 0.028118, 0.0025607, -0.066146, -0.24983", \
+                        "0.041745, 0.040460, 0.037016, 0.027624, 0.0020592, -0.066642, -0.25034", \
+                        "0.042147, 0.040866, 0.037418, 0.028017, 0.0024565, -0.066233, -0.24991", \
+                        "0.043470, 0.042183, 0.038724, 0.029323, 0.0037565, -0.064939, -0.24858", \
+                        "0.046561, 0.045276, 0.041822, 0.032416, 0.0068379, -0.061857, -0.24548");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046087, 0.054575, 0.075871, 0.12914, 0.26809, 0.63742, 1.6232", \
-                        "0.051026, 0.059427, 0.080713, 0.13411, 0.27314, 0.64258, 1.6284", \
-                        "0.061870, 0.070176, 0.091390, 0.14490, 0.28426, 0.65381, 1.6397", \
-                        "0.079742, 0.088130, 0.10943, 0.16290, 0.30246, 0.67227, 1.6582", \
-                        "0.10697, 0.11568, 0.13720, 0.19089, 0.33068, 0.70073, 1.6869", \
-                        "0.14911, 0.15922, 0.18179, 0.23545, 0.37514, 0.74555, 1.7320", \
-                        "0.22062, 0.23414, 0.26028, 0.31421, 0.45327, 0.82352, 1.8103");
+                    values ("0.046345, 0.054822, 0.076128, 0.12942, 0.26838, 0.63768, 1.6235", \
+                        "0.051303, 0.059709, 0.080982, 0.13437, 0.27348, 0.64286, 1.6287", \
+                        "0.062199, 0.070496, 0.091710, 0.14522, 0.28453, 0.65406, 1.6399", \
+                        "0.080259, 0.088654, 0.10993, 0.16337, 0.30296, 0.67272, 1.6588", \
+                        "0.10777, 0.11650, 0.13801, 0.19169, 0.33149, 0.70153, 1.6877", \
+                        "0.15036, 0.16050, 0.18306, 0.23671, 0.37639, 0.74683, 1.7332", \
+                        "0.22245, 0.23608, 0.26207, 0.31602, 0.45504, 0.82527, 1.8122");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22819, 0.23614, 0.25266, 0.28435, 0.34685, 0.48830, 0.85388", \
-                        "0.22912, 0.23703, 0.25353, 0.28519, 0.34768, 0.48914, 0.85475", \
-                        "0.23935, 0.24724, 0.26371, 0.29532, 0.35780, 0.49929, 0.86484", \
-                        "0.26913, 0.27707, 0.29353, 0.32513, 0.38759, 0.52911, 0.89476", \
-                        "0.32717, 0.33509, 0.35153, 0.38313, 0.44558, 0.58712, 0.95276", \
-                        "0.42169, 0.42970, 0.44626, 0.47808, 0.54099, 0.68283, 1.0485", \
-                        "0.58067, 0.58860, 0.60509, 0.63680, 0.69950, 0.84147, 1.2083");
+                    values ("0.22987, 0.23788, 0.25455, 0.28648, 0.34930, 0.49100, 0.85658", \
+                        "0.23083, 0.23882, 0.25545, 0.28736, 0.35015, 0.49186, 0.85751", \
+                        "0.24104, 0.24902, 0.26563, 0.29749, 0.36028, 0.50201, 0.86762", \
+                        "0.27082, 0.27884, 0.29544, 0.32729, 0.39007, 0.53180, 0.89749", \
+                        "0.32879, 0.33678, 0.35337, 0.38521, 0.44799, 0.58974, 0.95541", \
+                        "0.42326, 0.43133, 0.44803, 0.48010, 0.54331, 0.68537, 1.0509", \
+                        "0.58208, 0.59009, 0.60672, 0.63869, 0.70171, 0.84389, 1.2107");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025891, 0.036604, 0.064214, 0.13738, 0.33374, 0.86004, 2.2665", \
-                        "0.025982, 0.036583, 0.064265, 0.13737, 0.33386, 0.86020, 2.2663", \
-                        "0.026018, 0.036633, 0.064257, 0.13744, 0.33399, 0.86009, 2.2664", \
-                        "0.027249, 0.037609, 0.064754, 0.13752, 0.33399, 0.86025, 2.2661", \
-                        "0.030223, 0.039842, 0.066219, 0.13826, 0.33400, 0.86003, 2.2665", \
-                        "0.038908, 0.047021, 0.070055, 0.13936, 0.33457, 0.86034, 2.2664", \
-                        "0.056893, 0.063236, 0.080284, 0.14181, 0.33506, 0.86105, 2.2669");
+                    values ("0.025958, 0.036567, 0.064173, 0.13736, 0.33399, 0.86017, 2.2663", \
+                        "0.025977, 0.036578, 0.064256, 0.13732, 0.33387, 0.86014, 2.2661", \
+                        "0.026095, 0.036625, 0.064252, 0.13737, 0.33370, 0.86024, 2.2662", \
+                        "0.027280, 0.037601, 0.064680, 0.13729, 0.33397, 0.86006, 2.2664", \
+                        "0.030212, 0.039879, 0.066202, 0.13817, 0.33425, 0.86009, 2.2661", \
+                        "0.038989, 0.047120, 0.070102, 0.13938, 0.33458, 0.86055, 2.2662", \
+                        "0.056662, 0.063045, 0.080241, 0.14175, 0.33488, 0.86107, 2.2665");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029681, 0.034634, 0.045661, 0.070628, 0.13218, 0.30226, 0.77836", \
-                        "0.029700, 0.034640, 0.045678, 0.070659, 0.13221, 0.30224, 0.77843", \
-                        "0.029690, 0.034600, 0.045658, 0.070672, 0.13221, 0.30228, 0.77834", \
-                        "0.029675, 0.034644, 0.045675, 0.070681, 0.13220, 0.30223, 0.77850", \
-                        "0.029684, 0.034649, 0.045700, 0.070689, 0.13222, 0.30225, 0.77843", \
-                        "0.029923, 0.034914, 0.046091, 0.071253, 0.13297, 0.30259, 0.77843", \
-                        "0.029803, 0.034819, 0.045895, 0.070971, 0.13269, 0.30326, 0.77986");
+                    values ("0.029973, 0.034979, 0.046054, 0.071129, 0.13268, 0.30249, 0.77839", \
+                        "0.029976, 0.034961, 0.046075, 0.071147, 0.13270, 0.30253, 0.77849", \
+                        "0.029981, 0.034941, 0.046072, 0.071161, 0.13271, 0.30249, 0.77840", \
+                        "0.029970, 0.034932, 0.046042, 0.071164, 0.13271, 0.30248, 0.77851", \
+                        "0.029971, 0.034984, 0.046103, 0.071181, 0.13270, 0.30250, 0.77845", \
+                        "0.030223, 0.035286, 0.046479, 0.071713, 0.13344, 0.30285, 0.77846", \
+                        "0.030109, 0.035165, 0.046308, 0.071466, 0.13319, 0.30350, 0.77978");
                 }
             }
         }

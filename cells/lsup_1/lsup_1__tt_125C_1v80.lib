@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_125C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048449;
-            rise_capacitance : 0.0048463;
-            fall_capacitance : 0.0048435;
+            capacitance : 0.0048258;
+            rise_capacitance : 0.0048221;
+            fall_capacitance : 0.0048296;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046336, 0.054185, 0.073850, 0.12254, 0.24840, 0.58242, 1.4740", \
-                        "0.051079, 0.058858, 0.078508, 0.12730, 0.25326, 0.58726, 1.4788", \
-                        "0.061448, 0.069128, 0.088686, 0.13761, 0.26376, 0.59800, 1.4895", \
-                        "0.078197, 0.086026, 0.10571, 0.15460, 0.28097, 0.61533, 1.5071", \
-                        "0.10176, 0.11016, 0.13033, 0.17949, 0.30609, 0.64069, 1.5325", \
-                        "0.13288, 0.14326, 0.16533, 0.21481, 0.34102, 0.67600, 1.5679", \
-                        "0.17142, 0.18510, 0.21212, 0.26292, 0.38793, 0.72213, 1.6143");
+                    values ("0.046617, 0.054470, 0.074160, 0.12286, 0.24864, 0.58266, 1.4742", \
+                        "0.051367, 0.059160, 0.078816, 0.12760, 0.25353, 0.58759, 1.4791", \
+                        "0.061796, 0.069474, 0.089031, 0.13794, 0.26405, 0.59836, 1.4899", \
+                        "0.078722, 0.086558, 0.10625, 0.15511, 0.28149, 0.61587, 1.5075", \
+                        "0.10256, 0.11099, 0.13115, 0.18032, 0.30685, 0.64152, 1.5333", \
+                        "0.13405, 0.14445, 0.16656, 0.21601, 0.34223, 0.67719, 1.5691", \
+                        "0.17305, 0.18676, 0.21384, 0.26467, 0.38966, 0.72383, 1.6160");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21941, 0.22756, 0.24507, 0.27959, 0.34912, 0.50961, 0.92755", \
-                        "0.21962, 0.22779, 0.24524, 0.27975, 0.34925, 0.50973, 0.92768", \
-                        "0.22797, 0.23611, 0.25355, 0.28802, 0.35752, 0.51803, 0.93601", \
-                        "0.25222, 0.26032, 0.27774, 0.31221, 0.38171, 0.54220, 0.96026", \
-                        "0.29276, 0.30089, 0.31830, 0.35274, 0.42225, 0.58277, 1.0008", \
-                        "0.35249, 0.36069, 0.37822, 0.41290, 0.48293, 0.64416, 1.0623", \
-                        "0.45778, 0.46604, 0.48379, 0.51883, 0.58935, 0.75109, 1.1707");
+                    values ("0.22099, 0.22918, 0.24681, 0.28157, 0.35140, 0.51209, 0.93007", \
+                        "0.22121, 0.22944, 0.24702, 0.28177, 0.35159, 0.51229, 0.93029", \
+                        "0.22956, 0.23777, 0.25533, 0.29004, 0.35985, 0.52056, 0.93862", \
+                        "0.25374, 0.26196, 0.27950, 0.31419, 0.38400, 0.54468, 0.96269", \
+                        "0.29425, 0.30241, 0.31997, 0.35464, 0.42445, 0.58518, 1.0033", \
+                        "0.35391, 0.36219, 0.37984, 0.41475, 0.48509, 0.64654, 1.0645", \
+                        "0.45919, 0.46752, 0.48540, 0.52068, 0.59149, 0.75342, 1.1730");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025125, 0.034984, 0.060568, 0.12794, 0.30830, 0.79335, 2.0891", \
-                        "0.025138, 0.035014, 0.060700, 0.12788, 0.30856, 0.79339, 2.0890", \
-                        "0.025364, 0.035102, 0.060707, 0.12791, 0.30834, 0.79324, 2.0887", \
-                        "0.027202, 0.036635, 0.061530, 0.12810, 0.30857, 0.79335, 2.0888", \
-                        "0.031707, 0.040341, 0.063887, 0.12923, 0.30898, 0.79335, 2.0891", \
-                        "0.042361, 0.050059, 0.070410, 0.13130, 0.30964, 0.79393, 2.0887", \
-                        "0.058846, 0.067350, 0.084542, 0.13659, 0.30980, 0.79443, 2.0897");
+                    values ("0.025168, 0.035002, 0.060677, 0.12792, 0.30835, 0.79336, 2.0891", \
+                        "0.025200, 0.035026, 0.060688, 0.12792, 0.30824, 0.79333, 2.0887", \
+                        "0.025408, 0.035140, 0.060723, 0.12794, 0.30843, 0.79317, 2.0890", \
+                        "0.027241, 0.036647, 0.061517, 0.12802, 0.30857, 0.79332, 2.0890", \
+                        "0.031809, 0.040421, 0.063973, 0.12915, 0.30866, 0.79339, 2.0891", \
+                        "0.042494, 0.050187, 0.070485, 0.13133, 0.30957, 0.79393, 2.0892", \
+                        "0.058932, 0.067425, 0.084679, 0.13670, 0.30987, 0.79444, 2.0898");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030797, 0.036425, 0.049214, 0.078113, 0.15013, 0.35016, 0.90703", \
-                        "0.030787, 0.036452, 0.049249, 0.078184, 0.15014, 0.35010, 0.90702", \
-                        "0.030781, 0.036430, 0.049231, 0.078213, 0.15014, 0.35010, 0.90661", \
-                        "0.030786, 0.036445, 0.049271, 0.078159, 0.15012, 0.35004, 0.90696", \
-                        "0.030821, 0.036440, 0.049282, 0.078245, 0.15013, 0.35006, 0.90704", \
-                        "0.031116, 0.036781, 0.049722, 0.078797, 0.15121, 0.35091, 0.90676", \
-                        "0.031641, 0.037391, 0.050442, 0.079706, 0.15196, 0.35216, 0.90890");
+                    values ("0.031056, 0.036747, 0.049575, 0.078646, 0.15050, 0.35028, 0.90705", \
+                        "0.031061, 0.036764, 0.049642, 0.078647, 0.15059, 0.35039, 0.90705", \
+                        "0.031064, 0.036749, 0.049654, 0.078689, 0.15059, 0.35040, 0.90698", \
+                        "0.031066, 0.036767, 0.049657, 0.078700, 0.15058, 0.35041, 0.90704", \
+                        "0.031088, 0.036759, 0.049671, 0.078680, 0.15061, 0.35028, 0.90694", \
+                        "0.031376, 0.037101, 0.050063, 0.079266, 0.15165, 0.35110, 0.90677", \
+                        "0.031938, 0.037719, 0.050830, 0.080178, 0.15240, 0.35236, 0.90887");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025951, 0.027424, 0.031226, 0.041046, 0.066744, 0.13573, 0.31957", \
-                        "0.025840, 0.027307, 0.031101, 0.040945, 0.066802, 0.13566, 0.31937", \
-                        "0.025971, 0.027403, 0.031185, 0.041056, 0.066969, 0.13586, 0.31962", \
-                        "0.027069, 0.028472, 0.032191, 0.042036, 0.067998, 0.13694, 0.32068", \
-                        "0.030535, 0.031873, 0.035515, 0.045305, 0.071252, 0.14025, 0.32405", \
-                        "0.038983, 0.040245, 0.043775, 0.053415, 0.079297, 0.14828, 0.33215", \
-                        "0.058028, 0.059199, 0.062556, 0.071954, 0.097582, 0.16643, 0.35034");
+                    values ("0.025946, 0.027445, 0.031221, 0.041046, 0.066884, 0.13573, 0.31944", \
+                        "0.025843, 0.027308, 0.031093, 0.040942, 0.066800, 0.13566, 0.31938", \
+                        "0.025969, 0.027399, 0.031181, 0.041049, 0.066961, 0.13585, 0.31955", \
+                        "0.027072, 0.028471, 0.032188, 0.042043, 0.067997, 0.13694, 0.32070", \
+                        "0.030538, 0.031876, 0.035518, 0.045308, 0.071254, 0.14025, 0.32407", \
+                        "0.038991, 0.040255, 0.043783, 0.053425, 0.079303, 0.14829, 0.33216", \
+                        "0.058051, 0.059223, 0.062584, 0.071981, 0.097607, 0.16645, 0.35037");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046243, 0.044909, 0.041405, 0.031975, 0.0064208, -0.062300, -0.24598", \
-                        "0.044933, 0.043585, 0.040088, 0.030653, 0.0050894, -0.063643, -0.24732", \
-                        "0.043897, 0.042555, 0.039033, 0.029581, 0.0040347, -0.064700, -0.24837", \
-                        "0.043730, 0.042392, 0.038865, 0.029418, 0.0038367, -0.064875, -0.24852", \
-                        "0.044678, 0.043334, 0.039808, 0.030357, 0.0047744, -0.063921, -0.24759", \
-                        "0.047312, 0.045959, 0.042427, 0.032954, 0.0073665, -0.061312, -0.24494", \
-                        "0.055200, 0.053847, 0.050304, 0.040818, 0.015240, -0.053460, -0.23711");
+                    values ("0.046658, 0.045326, 0.041816, 0.032368, 0.0067965, -0.061905, -0.24558", \
+                        "0.045348, 0.043998, 0.040473, 0.031053, 0.0054787, -0.063236, -0.24691", \
+                        "0.044315, 0.042973, 0.039447, 0.030005, 0.0044221, -0.064291, -0.24796", \
+                        "0.044153, 0.042805, 0.039277, 0.029826, 0.0042371, -0.064476, -0.24817", \
+                        "0.045092, 0.043747, 0.040217, 0.030764, 0.0051786, -0.063516, -0.24720", \
+                        "0.047718, 0.046367, 0.042831, 0.033355, 0.0077660, -0.060921, -0.24454", \
+                        "0.055625, 0.054257, 0.050711, 0.041223, 0.015643, -0.053056, -0.23670");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046336, 0.054185, 0.073850, 0.12254, 0.24840, 0.58242, 1.4740", \
-                        "0.051079, 0.058858, 0.078508, 0.12730, 0.25326, 0.58726, 1.4788", \
-                        "0.061448, 0.069128, 0.088686, 0.13761, 0.26376, 0.59800, 1.4895", \
-                        "0.078197, 0.086026, 0.10571, 0.15460, 0.28097, 0.61533, 1.5071", \
-                        "0.10176, 0.11016, 0.13033, 0.17949, 0.30609, 0.64069, 1.5325", \
-                        "0.13288, 0.14326, 0.16533, 0.21481, 0.34102, 0.67600, 1.5679", \
-                        "0.17142, 0.18510, 0.21212, 0.26292, 0.38793, 0.72213, 1.6143");
+                    values ("0.046617, 0.054470, 0.074160, 0.12286, 0.24864, 0.58266, 1.4742", \
+                        "0.051367, 0.059160, 0.078816, 0.12760, 0.25353, 0.58759, 1.4791", \
+                        "0.061796, 0.069474, 0.089031, 0.13794, 0.26405, 0.59836, 1.4899", \
+                        "0.078722, 0.086558, 0.10625, 0.15511, 0.28149, 0.61587, 1.5075", \
+                        "0.10256, 0.11099, 0.13115, 0.18032, 0.30685, 0.64152, 1.5333", \
+                        "0.13405, 0.14445, 0.16656, 0.21601, 0.34223, 0.67719, 1.5691", \
+                        "0.17305, 0.18676, 0.21384, 0.26467, 0.38966, 0.72383, 1.6160");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21941, 0.22756, 0.24507, 0.27959, 0.34912, 0.50961, 0.92755", \
-                        "0.21962, 0.22779, 0.24524, 0.27975, 0.34925, 0.50973, 0.92768", \
-                        "0.22797, 0.23611, 0.25355, 0.28802, 0.35752, 0.51803, 0.93601", \
-                        "0.25222, 0.26032, 0.27774, 0.31221, 0.38171, 0.54220, 0.96026", \
-                        "0.29276, 0.30089, 0.31830, 0.35274, 0.42225, 0.58277, 1.0008", \
-                        "0.35249, 0.36069, 0.37822, 0.41290, 0.48293, 0.64416, 1.0623", \
-                        "0.45778, 0.46604, 0.48379, 0.51883, 0.58935, 0.75109, 1.1707");
+                    values ("0.22099, 0.22918, 0.24681, 0.28157, 0.35140, 0.51209, 0.93007", \
+                        "0.22121, 0.22944, 0.24702, 0.28177, 0.35159, 0.51229, 0.93029", \
+                        "0.22956, 0.23777, 0.25533, 0.29004, 0.35985, 0.52056, 0.93862", \
+                        "0.25374, 0.26196, 0.27950, 0.31419, 0.38400, 0.54468, 0.96269", \
+                        "0.29425, 0.30241, 0.31997, 0.35464, 0.42445, 0.58518, 1.0033", \
+                        "0.35391, 0.36219, 0.37984, 0.41475, 0.48509, 0.64654, 1.0645", \
+                        "0.45919, 0.46752, 0.48540, 0.52068, 0.59149, 0.75342, 1.1730");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025125, 0.034984, 0.060568, 0.12794, 0.30830, 0.79335, 2.0891", \
-                        "0.025138, 0.035014, 0.060700, 0.12788, 0.30856, 0.79339, 2.0890", \
-                        "0.025364, 0.035102, 0.060707, 0.12791, 0.30834, 0.79324, 2.0887", \
-                        "0.027202, 0.036635, 0.061530, 0.12810, 0.30857, 0.79335, 2.0888", \
-                        "0.031707, 0.040341, 0.063887, 0.12923, 0.30898, 0.79335, 2.0891", \
-                        "0.042361, 0.050059, 0.070410, 0.13130, 0.30964, 0.79393, 2.0887", \
-                        "0.058846, 0.067350, 0.084542, 0.13659, 0.30980, 0.79443, 2.0897");
+                    values ("0.025168, 0.035002, 0.060677, 0.12792, 0.30835, 0.79336, 2.0891", \
+                        "0.025200, 0.035026, 0.060688, 0.12792, 0.30824, 0.79333, 2.0887", \
+                        "0.025408, 0.035140, 0.060723, 0.12794, 0.30843, 0.79317, 2.0890", \
+                        "0.027241, 0.036647, 0.061517, 0.12802, 0.30857, 0.79332, 2.0890", \
+                        "0.031809, 0.040421, 0.063973, 0.12915, 0.30866, 0.79339, 2.0891", \
+                        "0.042494, 0.050187, 0.070485, 0.13133, 0.30957, 0.79393, 2.0892", \
+                        "0.058932, 0.067425, 0.084679, 0.13670, 0.30987, 0.79444, 2.0898");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030797, 0.036425, 0.049214, 0.078113, 0.15013, 0.35016, 0.90703", \
-                        "0.030787, 0.036452, 0.049249, 0.078184, 0.15014, 0.35010, 0.90702", \
-                        "0.030781, 0.036430, 0.049231, 0.078213, 0.15014, 0.35010, 0.90661", \
-                        "0.030786, 0.036445, 0.049271, 0.078159, 0.15012, 0.35004, 0.90696", \
-                        "0.030821, 0.036440, 0.049282, 0.078245, 0.15013, 0.35006, 0.90704", \
-                        "0.031116, 0.036781, 0.049722, 0.078797, 0.15121, 0.35091, 0.90676", \
-                        "0.031641, 0.037391, 0.050442, 0.079706, 0.15196, 0.35216, 0.90890");
+                    values ("0.031056, 0.036747, 0.049575, 0.078646, 0.15050, 0.35028, 0.90705", \
+                        "0.031061, 0.036764, 0.049642, 0.078647, 0.15059, 0.35039, 0.90705", \
+                        "0.031064, 0.036749, 0.049654, 0.078689, 0.15059, 0.35040, 0.90698", \
+                        "0.031066, 0.036767, 0.049657, 0.078700, 0.15058, 0.35041, 0.90704", \
+                        "0.031088, 0.036759, 0.049671, 0.078680, 0.15061, 0.35028, 0.90694", \
+                        "0.031376, 0.037101, 0.050063, 0.079266, 0.15165, 0.35110, 0.90677", \
+                        "0.031938, 0.037719, 0.050830, 0.080178, 0.15240, 0.35236, 0.90887");
                 }
             }
         }

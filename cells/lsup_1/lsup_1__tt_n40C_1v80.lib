@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_n40C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046722;
-            rise_capacitance : 0.0046695;
-            fall_capacitance : 0.0046748;
+            capacitance : 0.0046520;
+            rise_capacitance : 0.0046493;
+            fall_capacitance : 0.0046547;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046462, 0.055622, 0.078694, 0.13691, 0.28966, 0.69577, 1.7799", \
-                        "0.051505, 0.060576, 0.083611, 0.14197, 0.29489, 0.70110, 1.7853", \
-                        "0.062558, 0.071526, 0.094477, 0.15295, 0.30614, 0.71256, 1.7968", \
-                        "0.080989, 0.090019, 0.11299, 0.17140, 0.32475, 0.73147, 1.8159", \
-                        "0.11053, 0.11971, 0.14284, 0.20139, 0.35487, 0.76186, 1.8465", \
-                        "0.16035, 0.17039, 0.19398, 0.25238, 0.40591, 0.81316, 1.8981", \
-                        "0.25503, 0.26771, 0.29313, 0.35143, 0.50440, 0.91168, 1.9970");
+                    values ("0.046704, 0.055854, 0.078928, 0.13715, 0.28990, 0.69602, 1.7802", \
+                        "0.051757, 0.060816, 0.083883, 0.14221, 0.29513, 0.70134, 1.7856", \
+                        "0.062879, 0.071840, 0.094792, 0.15326, 0.30643, 0.71283, 1.7971", \
+                        "0.081498, 0.090525, 0.11347, 0.17186, 0.32525, 0.73196, 1.8164", \
+                        "0.11133, 0.12053, 0.14363, 0.20215, 0.35568, 0.76263, 1.8473", \
+                        "0.16162, 0.17164, 0.19523, 0.25362, 0.40716, 0.81438, 1.8992", \
+                        "0.25668, 0.26935, 0.29476, 0.35304, 0.50609, 0.91329, 1.9986");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23614, 0.24361, 0.25904, 0.28847, 0.34600, 0.47452, 0.80447", \
-                        "0.23765, 0.24516, 0.26054, 0.28994, 0.34746, 0.47602, 0.80597", \
-                        "0.24943, 0.25692, 0.27228, 0.30164, 0.35917, 0.48772, 0.81770", \
-                        "0.28283, 0.29028, 0.30561, 0.33499, 0.39252, 0.52103, 0.85105", \
-                        "0.35481, 0.36222, 0.37759, 0.40693, 0.46443, 0.59302, 0.92292", \
-                        "0.48305, 0.49059, 0.50605, 0.53557, 0.59332, 0.72194, 1.0519", \
-                        "0.71107, 0.71862, 0.73399, 0.76337, 0.82103, 0.94989, 1.2808");
+                    values ("0.23790, 0.24548, 0.26105, 0.29071, 0.34856, 0.47733, 0.80732", \
+                        "0.23947, 0.24707, 0.26259, 0.29222, 0.35004, 0.47884, 0.80871", \
+                        "0.25129, 0.25882, 0.27433, 0.30391, 0.36175, 0.49054, 0.82054", \
+                        "0.28466, 0.29219, 0.30765, 0.33727, 0.39510, 0.52389, 0.85391", \
+                        "0.35653, 0.36406, 0.37957, 0.40916, 0.46697, 0.59577, 0.92578", \
+                        "0.48474, 0.49235, 0.50796, 0.53773, 0.59577, 0.72463, 1.0545", \
+                        "0.71264, 0.72025, 0.73578, 0.76539, 0.82338, 0.95243, 1.2834");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027331, 0.038735, 0.068628, 0.14815, 0.36181, 0.93322, 2.4596", \
-                        "0.027298, 0.038720, 0.068645, 0.14816, 0.36180, 0.93320, 2.4596", \
-                        "0.027369, 0.038765, 0.068616, 0.14813, 0.36164, 0.93300, 2.4595", \
-                        "0.028066, 0.039432, 0.068941, 0.14817, 0.36190, 0.93326, 2.4597", \
-                        "0.030053, 0.040820, 0.069959, 0.14885, 0.36202, 0.93310, 2.4597", \
-                        "0.036261, 0.045694, 0.072174, 0.14945, 0.36245, 0.93328, 2.4596", \
-                        "0.050590, 0.057307, 0.078441, 0.15061, 0.36282, 0.93402, 2.4601");
+                    values ("0.027345, 0.038727, 0.068623, 0.14814, 0.36182, 0.93322, 2.4596", \
+                        "0.027358, 0.038782, 0.068584, 0.14816, 0.36183, 0.93320, 2.4595", \
+                        "0.027381, 0.038773, 0.068611, 0.14812, 0.36172, 0.93322, 2.4596", \
+                        "0.028163, 0.039435, 0.068931, 0.14817, 0.36187, 0.93314, 2.4594", \
+                        "0.030110, 0.040898, 0.069944, 0.14881, 0.36208, 0.93319, 2.4596", \
+                        "0.036388, 0.045630, 0.072170, 0.14943, 0.36268, 0.93330, 2.4596", \
+                        "0.050452, 0.057488, 0.078443, 0.15065, 0.36275, 0.93411, 2.4600");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028067, 0.032514, 0.042644, 0.065359, 0.12038, 0.27100, 0.69454", \
-                        "0.028003, 0.032562, 0.042618, 0.065354, 0.12038, 0.27100, 0.69453", \
-                        "0.028006, 0.032542, 0.042634, 0.065376, 0.12040, 0.27100, 0.69449", \
-                        "0.028011, 0.032549, 0.042641, 0.065390, 0.12040, 0.27101, 0.69453", \
-                        "0.028057, 0.032554, 0.042671, 0.065368, 0.12039, 0.27099, 0.69449", \
-                        "0.028279, 0.032865, 0.043086, 0.065864, 0.12076, 0.27111, 0.69451", \
-                        "0.028077, 0.032657, 0.042825, 0.065577, 0.12077, 0.27184, 0.69557");
+                    values ("0.028261, 0.032864, 0.043019, 0.065838, 0.12088, 0.27127, 0.69457", \
+                        "0.028269, 0.032796, 0.043012, 0.065834, 0.12088, 0.27128, 0.69458", \
+                        "0.028373, 0.032888, 0.043071, 0.065832, 0.12088, 0.27128, 0.69457", \
+                        "0.028340, 0.032835, 0.043028, 0.065875, 0.12090, 0.27129, 0.69454", \
+                        "0.028338, 0.032882, 0.043084, 0.065885, 0.12087, 0.27128, 0.69451", \
+                        "0.028548, 0.033197, 0.043439, 0.066349, 0.12125, 0.27138, 0.69454", \
+                        "0.028401, 0.032917, 0.043184, 0.066071, 0.12127, 0.27210, 0.69558");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024098, 0.025564, 0.029355, 0.039161, 0.065005, 0.13383, 0.31754", \
-                        "0.024047, 0.025499, 0.029280, 0.039105, 0.064984, 0.13383, 0.31756", \
-                        "0.024010, 0.025446, 0.029217, 0.039072, 0.064995, 0.13387, 0.31761", \
-                        "0.024645, 0.026063, 0.029805, 0.039642, 0.065602, 0.13452, 0.31829", \
-                        "0.026868, 0.028262, 0.031976, 0.041791, 0.067751, 0.13673, 0.32053", \
-                        "0.032520, 0.033898, 0.037553, 0.047329, 0.073259, 0.14229, 0.32614", \
-                        "0.046277, 0.047590, 0.051173, 0.060885, 0.086762, 0.15576, 0.33969");
+                    values ("0.024101, 0.025570, 0.029357, 0.039164, 0.065004, 0.13384, 0.31754", \
+                        "0.024053, 0.025510, 0.029288, 0.039117, 0.064996, 0.13383, 0.31755", \
+                        "0.024020, 0.025456, 0.029227, 0.039082, 0.065008, 0.13388, 0.31765", \
+                        "0.024665, 0.026082, 0.029829, 0.039668, 0.065620, 0.13456, 0.31832", \
+                        "0.026903, 0.028296, 0.032013, 0.041825, 0.067791, 0.13677, 0.32057", \
+                        "0.032579, 0.033955, 0.037608, 0.047386, 0.073315, 0.14234, 0.32619", \
+                        "0.046338, 0.047644, 0.051227, 0.060940, 0.086818, 0.15581, 0.33975");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042776, 0.041511, 0.038109, 0.028749, 0.0031655, -0.065555, -0.24925", \
-                        "0.041569, 0.040306, 0.036881, 0.027515, 0.0019381, -0.066791, -0.25048", \
-                        "0.040688, 0.039408, 0.035999, 0.026626, 0.0010341, -0.067692, -0.25138", \
-                        "0.040108, 0.038846, 0.035427, 0.026021, 0.00043924, -0.068284, -0.25198", \
-                        "0.040307, 0.039050, 0.035614, 0.026212, 0.00064822, -0.068083, -0.25176", \
-                        "0.041152, 0.039891, 0.036454, 0.027048, 0.0014606, -0.067246, -0.25091", \
-                        "0.043303, 0.042030, 0.038595, 0.029185, 0.0036018, -0.065120, -0.24879");
+                    values ("0.043154, 0.041891, 0.038479, 0.029116, 0.0035493, -0.065185, -0.24887", \
+                        "0.041946, 0.040687, 0.037251, 0.027892, 0.0023145, -0.066412, -0.25010", \
+                        "0.041072, 0.039795, 0.036377, 0.026992, 0.0014008, -0.067311, -0.25096", \
+                        "0.040491, 0.039226, 0.035804, 0.026399, 0.00081922, -0.067902, -0.25158", \
+                        "0.040690, 0.039423, 0.036004, 0.026591, 0.0010187, -0.067700, -0.25138", \
+                        "0.041543, 0.040278, 0.036840, 0.027436, 0.0018508, -0.066855, -0.25052", \
+                        "0.043692, 0.042419, 0.038981, 0.029568, 0.0039906, -0.064728, -0.24839");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046462, 0.055622, 0.078694, 0.13691, 0.28966, 0.69577, 1.7799", \
-                        "0.051505, 0.060576, 0.083611, 0.14197, 0.29489, 0.70110, 1.7853", \
-                        "0.062558, 0.071526, 0.094477, 0.15295, 0.30614, 0.71256, 1.7968", \
-                        "0.080989, 0.090019, 0.11299, 0.17140, 0.32475, 0.73147, 1.8159", \
-                        "0.11053, 0.11971, 0.14284, 0.20139, 0.35487, 0.76186, 1.8465", \
-                        "0.16035, 0.17039, 0.19398, 0.25238, 0.40591, 0.81316, 1.8981", \
-                        "0.25503, 0.26771, 0.29313, 0.35143, 0.50440, 0.91168, 1.9970");
+                    values ("0.046704, 0.055854, 0.078928, 0.13715, 0.28990, 0.69602, 1.7802", \
+                        "0.051757, 0.060816, 0.083883, 0.14221, 0.29513, 0.70134, 1.7856", \
+                        "0.062879, 0.071840, 0.094792, 0.15326, 0.30643, 0.71283, 1.7971", \
+                        "0.081498, 0.090525, 0.11347, 0.17186, 0.32525, 0.73196, 1.8164", \
+                        "0.11133, 0.12053, 0.14363, 0.20215, 0.35568, 0.76263, 1.8473", \
+                        "0.16162, 0.17164, 0.19523, 0.25362, 0.40716, 0.81438, 1.8992", \
+                        "0.25668, 0.26935, 0.29476, 0.35304, 0.50609, 0.91329, 1.9986");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23614, 0.24361, 0.25904, 0.28847, 0.34600, 0.47452, 0.80447", \
-                        "0.23765, 0.24516, 0.26054, 0.28994, 0.34746, 0.47602, 0.80597", \
-                        "0.24943, 0.25692, 0.27228, 0.30164, 0.35917, 0.48772, 0.81770", \
-                        "0.28283, 0.29028, 0.30561, 0.33499, 0.39252, 0.52103, 0.85105", \
-                        "0.35481, 0.36222, 0.37759, 0.40693, 0.46443, 0.59302, 0.92292", \
-                        "0.48305, 0.49059, 0.50605, 0.53557, 0.59332, 0.72194, 1.0519", \
-                        "0.71107, 0.71862, 0.73399, 0.76337, 0.82103, 0.94989, 1.2808");
+                    values ("0.23790, 0.24548, 0.26105, 0.29071, 0.34856, 0.47733, 0.80732", \
+                        "0.23947, 0.24707, 0.26259, 0.29222, 0.35004, 0.47884, 0.80871", \
+                        "0.25129, 0.25882, 0.27433, 0.30391, 0.36175, 0.49054, 0.82054", \
+                        "0.28466, 0.29219, 0.30765, 0.33727, 0.39510, 0.52389, 0.85391", \
+                        "0.35653, 0.36406, 0.37957, 0.40916, 0.46697, 0.59577, 0.92578", \
+                        "0.48474, 0.49235, 0.50796, 0.53773, 0.59577, 0.72463, 1.0545", \
+                        "0.71264, 0.72025, 0.73578, 0.76539, 0.82338, 0.95243, 1.2834");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027331, 0.038735, 0.068628, 0.14815, 0.36181, 0.93322, 2.4596", \
-                        "0.027298, 0.038720, 0.068645, 0.14816, 0.36180, 0.93320, 2.4596", \
-                        "0.027369, 0.038765, 0.068616, 0.14813, 0.36164, 0.93300, 2.4595", \
-                        "0.028066, 0.039432, 0.068941, 0.14817, 0.36190, 0.93326, 2.4597", \
-                        "0.030053, 0.040820, 0.069959, 0.14885, 0.36202, 0.93310, 2.4597", \
-                        "0.036261, 0.045694, 0.072174, 0.14945, 0.36245, 0.93328, 2.4596", \
-                        "0.050590, 0.057307, 0.078441, 0.15061, 0.36282, 0.93402, 2.4601");
+                    values ("0.027345, 0.038727, 0.068623, 0.14814, 0.36182, 0.93322, 2.4596", \
+                        "0.027358, 0.038782, 0.068584, 0.14816, 0.36183, 0.93320, 2.4595", \
+                        "0.027381, 0.038773, 0.068611, 0.14812, 0.36172, 0.93322, 2.4596", \
+                        "0.028163, 0.039435, 0.068931, 0.14817, 0.36187, 0.93314, 2.4594", \
+                        "0.030110, 0.040898, 0.069944, 0.14881, 0.36208, 0.93319, 2.4596", \
+                        "0.036388, 0.045630, 0.072170, 0.14943, 0.36268, 0.93330, 2.4596", \
+                        "0.050452, 0.057488, 0.078443, 0.15065, 0.36275, 0.93411, 2.4600");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028067, 0.032514, 0.042644, 0.065359, 0.12038, 0.27100, 0.69454", \
-                        "0.028003, 0.032562, 0.042618, 0.065354, 0.12038, 0.27100, 0.69453", \
-                        "0.028006, 0.032542, 0.042634, 0.065376, 0.12040, 0.27100, 0.69449", \
-                        "0.028011, 0.032549, 0.042641, 0.065390, 0.12040, 0.27101, 0.69453", \
-                        "0.028057, 0.032554, 0.042671, 0.065368, 0.12039, 0.27099, 0.69449", \
-                        "0.028279, 0.032865, 0.043086, 0.065864, 0.12076, 0.27111, 0.69451", \
-                        "0.028077, 0.032657, 0.042825, 0.065577, 0.12077, 0.27184, 0.69557");
+                    values ("0.028261, 0.032864, 0.043019, 0.065838, 0.12088, 0.27127, 0.69457", \
+                        "0.028269, 0.032796, 0.043012, 0.065834, 0.12088, 0.27128, 0.69458", \
+                        "0.028373, 0.032888, 0.043071, 0.065832, 0.12088, 0.27128, 0.69457", \
+                        "0.028340, 0.032835, 0.043028, 0.065875, 0.12090, 0.27129, 0.69454", \
+                        "0.028338, 0.032882, 0.043084, 0.065885, 0.12087, 0.27128, 0.69451", \
+                        "0.028548, 0.033197, 0.043439, 0.066349, 0.12125, 0.27138, 0.69454", \
+                        "0.028401, 0.032917, 0.043184, 0.066071, 0.12127, 0.27210, 0.69558");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_027C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0049076;
-            rise_capacitance : 0.0049077;
-            fall_capacitance : 0.0049075;
+            capacitance : 0.0048875;
+            rise_capacitance : 0.0048874;
+            fall_capacitance : 0.0048876;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_027C_1v95") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29283;
+            max_capacitance : 0.29279;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033100, 0.037290, 0.048763, 0.079703, 0.16493, 0.40997, 1.1222", \
-                        "0.037528, 0.041653, 0.052987, 0.083858, 0.16917, 0.41431, 1.1266", \
-                        "0.046347, 0.050428, 0.061548, 0.092208, 0.17766, 0.42307, 1.1355", \
-                        "0.057912, 0.062274, 0.073606, 0.10417, 0.18951, 0.43509, 1.1476", \
-                        "0.069411, 0.074821, 0.087417, 0.11808, 0.20311, 0.44872, 1.1614", \
-                        "0.073945, 0.080833, 0.096765, 0.12936, 0.21332, 0.45842, 1.1712", \
-                        "0.056438, 0.064460, 0.083517, 0.12083, 0.20372, 0.44705, 1.1593");
+                    values ("0.033297, 0.037477, 0.048947, 0.079889, 0.16512, 0.41010, 1.1224", \
+                        "0.037720, 0.041849, 0.053184, 0.084043, 0.16939, 0.41450, 1.1269", \
+                        "0.046600, 0.050682, 0.061802, 0.092458, 0.17789, 0.42334, 1.1357", \
+                        "0.058295, 0.062667, 0.074003, 0.10456, 0.18988, 0.43542, 1.1481", \
+                        "0.069988, 0.075407, 0.088022, 0.11868, 0.20370, 0.44928, 1.1621", \
+                        "0.074778, 0.081669, 0.097625, 0.13023, 0.21418, 0.45923, 1.1720", \
+                        "0.057521, 0.065551, 0.084651, 0.12199, 0.20489, 0.44824, 1.1605");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.18251, 0.18727, 0.19834, 0.22144, 0.26672, 0.36351, 0.61626", \
-                        "0.18342, 0.18815, 0.19918, 0.22225, 0.26750, 0.36429, 0.61703", \
-                        "0.19216, 0.19687, 0.20789, 0.23093, 0.27615, 0.37292, 0.62573", \
-                        "0.21386, 0.21859, 0.22960, 0.25262, 0.29784, 0.39462, 0.64736", \
-                        "0.24982, 0.25452, 0.26554, 0.28856, 0.33377, 0.43057, 0.68339", \
-                        "0.30916, 0.31393, 0.32498, 0.34813, 0.39360, 0.49091, 0.74423", \
-                        "0.43073, 0.43557, 0.44682, 0.47035, 0.51652, 0.61453, 0.86829");
+                    values ("0.18353, 0.18832, 0.19945, 0.22268, 0.26818, 0.36525, 0.61806", \
+                        "0.18446, 0.18921, 0.20031, 0.22352, 0.26899, 0.36605, 0.61888", \
+                        "0.19319, 0.19794, 0.20901, 0.23218, 0.27764, 0.37469, 0.62750", \
+                        "0.21487, 0.21963, 0.23070, 0.25385, 0.29929, 0.39635, 0.64927", \
+                        "0.25076, 0.25549, 0.26658, 0.28973, 0.33517, 0.43224, 0.68515", \
+                        "0.31014, 0.31491, 0.32603, 0.34930, 0.39500, 0.49256, 0.74598", \
+                        "0.43170, 0.43657, 0.44788, 0.47154, 0.51794, 0.61620, 0.87007");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.014091, 0.018969, 0.033242, 0.074161, 0.19345, 0.54227, 1.5593", \
-                        "0.014117, 0.018996, 0.033234, 0.074143, 0.19327, 0.54223, 1.5592", \
-                        "0.014866, 0.019527, 0.033387, 0.074112, 0.19347, 0.54230, 1.5592", \
-                        "0.017490, 0.021739, 0.034868, 0.074596, 0.19345, 0.54230, 1.5593", \
-                        "0.023354, 0.027559, 0.039083, 0.076151, 0.19378, 0.54247, 1.5589", \
-                        "0.032256, 0.037485, 0.049211, 0.081003, 0.19424, 0.54308, 1.5593", \
-                        "0.044333, 0.050263, 0.063580, 0.091288, 0.19580, 0.54291, 1.5596");
+                    values ("0.014131, 0.018995, 0.033247, 0.074136, 0.19345, 0.54226, 1.5593", \
+                        "0.014153, 0.019010, 0.033228, 0.074162, 0.19346, 0.54236, 1.5591", \
+                        "0.014891, 0.019522, 0.033403, 0.074122, 0.19343, 0.54253, 1.5592", \
+                        "0.017539, 0.021791, 0.034869, 0.074624, 0.19345, 0.54255, 1.5593", \
+                        "0.023390, 0.027622, 0.039132, 0.076106, 0.19380, 0.54256, 1.5590", \
+                        "0.032313, 0.037558, 0.049256, 0.081004, 0.19424, 0.54292, 1.5593", \
+                        "0.044292, 0.050288, 0.063614, 0.091312, 0.19571, 0.54309, 1.5598");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025303, 0.028347, 0.035671, 0.052129, 0.089845, 0.19389, 0.51717", \
-                        "0.025300, 0.028334, 0.035667, 0.052151, 0.089852, 0.19390, 0.51717", \
-                        "0.025321, 0.028337, 0.035673, 0.052161, 0.089819, 0.19390, 0.51721", \
-                        "0.025291, 0.028333, 0.035655, 0.052144, 0.089862, 0.19387, 0.51723", \
-                        "0.025471, 0.028455, 0.035755, 0.052252, 0.089916, 0.19390, 0.51721", \
-                        "0.025521, 0.028588, 0.035951, 0.052535, 0.090428, 0.19486, 0.51766", \
-                        "0.026448, 0.029530, 0.036994, 0.053730, 0.091760, 0.19573, 0.51880");
+                    values ("0.025469, 0.028536, 0.035909, 0.052422, 0.090245, 0.19424, 0.51727", \
+                        "0.025464, 0.028523, 0.035880, 0.052464, 0.090252, 0.19424, 0.51732", \
+                        "0.025468, 0.028497, 0.035895, 0.052440, 0.090239, 0.19422, 0.51728", \
+                        "0.025469, 0.028520, 0.035895, 0.052444, 0.090264, 0.19423, 0.51731", \
+                        "0.025631, 0.028652, 0.035984, 0.052539, 0.090314, 0.19424, 0.51730", \
+                        "0.025711, 0.028778, 0.036177, 0.052836, 0.090784, 0.19517, 0.51776", \
+                        "0.026624, 0.029724, 0.037206, 0.054023, 0.092157, 0.19605, 0.51888");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_2__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.034931, 0.036949, 0.042699, 0.058785, 0.10414, 0.23493, 0.61517", \
-                        "0.034951, 0.036922, 0.042596, 0.058633, 0.10407, 0.23491, 0.61520", \
-                        "0.035380, 0.037284, 0.042825, 0.058771, 0.10428, 0.23527, 0.61561", \
-                        "0.037508, 0.039316, 0.044689, 0.060434, 0.10589, 0.23702, 0.61746", \
-                        "0.043255, 0.044946, 0.050075, 0.065518, 0.11074, 0.24188, 0.62247", \
-                        "0.056847, 0.058357, 0.063183, 0.078178, 0.12289, 0.25373, 0.63444", \
-                        "0.086941, 0.088225, 0.092612, 0.10698, 0.15087, 0.28101, 0.66140");
+                    values ("0.034917, 0.036934, 0.042675, 0.058767, 0.10412, 0.23491, 0.61516", \
+                        "0.034925, 0.036906, 0.042579, 0.058633, 0.10404, 0.23492, 0.61518", \
+                        "0.035369, 0.037271, 0.042812, 0.058754, 0.10427, 0.23526, 0.61560", \
+                        "0.037507, 0.039312, 0.044683, 0.060421, 0.10589, 0.23700, 0.61743", \
+                        "0.043258, 0.044951, 0.050077, 0.065520, 0.11074, 0.24187, 0.62247", \
+                        "0.056855, 0.058365, 0.063193, 0.078187, 0.12290, 0.25373, 0.63444", \
+                        "0.086943, 0.088232, 0.092622, 0.10699, 0.15088, 0.28102, 0.66140");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.062660, 0.060517, 0.054811, 0.039402, -0.0050400, -0.13535, -0.51548", \
-                        "0.061234, 0.059094, 0.053348, 0.037918, -0.0065368, -0.13682, -0.51687", \
-                        "0.060304, 0.058150, 0.052421, 0.036972, -0.0075052, -0.13782, -0.51788", \
-                        "0.060701, 0.058548, 0.052814, 0.037365, -0.0071231, -0.13743, -0.51749", \
-                        "0.062591, 0.060429, 0.054686, 0.039202, -0.0052917, -0.13559, -0.51565", \
-                        "0.067309, 0.065149, 0.059398, 0.043902, -0.00061658, -0.13091, -0.51089", \
-                        "0.081881, 0.079689, 0.073891, 0.058326, 0.013767, -0.11653, -0.49653");
+                    values ("0.063166, 0.061020, 0.055302, 0.039865, -0.0045782, -0.13490, -0.51494", \
+                        "0.061747, 0.059583, 0.053850, 0.038406, -0.0060411, -0.13636, -0.51643", \
+                        "0.060820, 0.058665, 0.052921, 0.037459, -0.0070208, -0.13733, -0.51739", \
+                        "0.061216, 0.059060, 0.053317, 0.037855, -0.0066487, -0.13696, -0.51701", \
+                        "0.063099, 0.060936, 0.055183, 0.039686, -0.0048142, -0.13510, -0.51517", \
+                        "0.067821, 0.065658, 0.059896, 0.044381, -0.00013883, -0.13044, -0.51040", \
+                        "0.082397, 0.080204, 0.074395, 0.058819, 0.014246, -0.11604, -0.49605");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033100, 0.037290, 0.048763, 0.079703, 0.16493, 0.40997, 1.1222", \
-                        "0.037528, 0.041653, 0.052987, 0.083858, 0.16917, 0.41431, 1.1266", \
-                        "0.046347, 0.050428, 0.061548, 0.092208, 0.17766, 0.42307, 1.1355", \
-                        "0.057912, 0.062274, 0.073606, 0.10417, 0.18951, 0.43509, 1.1476", \
-                        "0.069411, 0.074821, 0.087417, 0.11808, 0.20311, 0.44872, 1.1614", \
-                        "0.073945, 0.080833, 0.096765, 0.12936, 0.21332, 0.45842, 1.1712", \
-                        "0.056438, 0.064460, 0.083517, 0.12083, 0.20372, 0.44705, 1.1593");
+                    values ("0.033297, 0.037477, 0.048947, 0.079889, 0.16512, 0.41010, 1.1224", \
+                        "0.037720, 0.041849, 0.053184, 0.084043, 0.16939, 0.41450, 1.1269", \
+                        "0.046600, 0.050682, 0.061802, 0.092458, 0.17789, 0.42334, 1.1357", \
+                        "0.058295, 0.062667, 0.074003, 0.10456, 0.18988, 0.43542, 1.1481", \
+                        "0.069988, 0.075407, 0.088022, 0.11868, 0.20370, 0.44928, 1.1621", \
+                        "0.074778, 0.081669, 0.097625, 0.13023, 0.21418, 0.45923, 1.1720", \
+                        "0.057521, 0.065551, 0.084651, 0.12199, 0.20489, 0.44824, 1.1605");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.18251, 0.18727, 0.19834, 0.22144, 0.26672, 0.36351, 0.61626", \
-                        "0.18342, 0.18815, 0.19918, 0.22225, 0.26750, 0.36429, 0.61703", \
-                        "0.19216, 0.19687, 0.20789, 0.23093, 0.27615, 0.37292, 0.62573", \
-                        "0.21386, 0.21859, 0.22960, 0.25262, 0.29784, 0.39462, 0.64736", \
-                        "0.24982, 0.25452, 0.26554, 0.28856, 0.33377, 0.43057, 0.68339", \
-                        "0.30916, 0.31393, 0.32498, 0.34813, 0.39360, 0.49091, 0.74423", \
-                        "0.43073, 0.43557, 0.44682, 0.47035, 0.51652, 0.61453, 0.86829");
+                    values ("0.18353, 0.18832, 0.19945, 0.22268, 0.26818, 0.36525, 0.61806", \
+                        "0.18446, 0.18921, 0.20031, 0.22352, 0.26899, 0.36605, 0.61888", \
+                        "0.19319, 0.19794, 0.20901, 0.23218, 0.27764, 0.37469, 0.62750", \
+                        "0.21487, 0.21963, 0.23070, 0.25385, 0.29929, 0.39635, 0.64927", \
+                        "0.25076, 0.25549, 0.26658, 0.28973, 0.33517, 0.43224, 0.68515", \
+                        "0.31014, 0.31491, 0.32603, 0.34930, 0.39500, 0.49256, 0.74598", \
+                        "0.43170, 0.43657, 0.44788, 0.47154, 0.51794, 0.61620, 0.87007");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.014091, 0.018969, 0.033242, 0.074161, 0.19345, 0.54227, 1.5593", \
-                        "0.014117, 0.018996, 0.033234, 0.074143, 0.19327, 0.54223, 1.5592", \
-                        "0.014866, 0.019527, 0.033387, 0.074112, 0.19347, 0.54230, 1.5592", \
-                        "0.017490, 0.021739, 0.034868, 0.074596, 0.19345, 0.54230, 1.5593", \
-                        "0.023354, 0.027559, 0.039083, 0.076151, 0.19378, 0.54247, 1.5589", \
-                        "0.032256, 0.037485, 0.049211, 0.081003, 0.19424, 0.54308, 1.5593", \
-                        "0.044333, 0.050263, 0.063580, 0.091288, 0.19580, 0.54291, 1.5596");
+                    values ("0.014131, 0.018995, 0.033247, 0.074136, 0.19345, 0.54226, 1.5593", \
+                        "0.014153, 0.019010, 0.033228, 0.074162, 0.19346, 0.54236, 1.5591", \
+                        "0.014891, 0.019522, 0.033403, 0.074122, 0.19343, 0.54253, 1.5592", \
+                        "0.017539, 0.021791, 0.034869, 0.074624, 0.19345, 0.54255, 1.5593", \
+                        "0.023390, 0.027622, 0.039132, 0.076106, 0.19380, 0.54256, 1.5590", \
+                        "0.032313, 0.037558, 0.049256, 0.081004, 0.19424, 0.54292, 1.5593", \
+                        "0.044292, 0.050288, 0.063614, 0.091312, 0.19571, 0.54309, 1.5598");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025303, 0.028347, 0.035671, 0.052129, 0.089845, 0.19389, 0.51717", \
-                        "0.025300, 0.028334, 0.035667, 0.052151, 0.089852, 0.19390, 0.51717", \
-                        "0.025321, 0.028337, 0.035673, 0.052161, 0.089819, 0.19390, 0.51721", \
-                        "0.025291, 0.028333, 0.035655, 0.052144, 0.089862, 0.19387, 0.51723", \
-                        "0.025471, 0.028455, 0.035755, 0.052252, 0.089916, 0.19390, 0.51721", \
-                        "0.025521, 0.028588, 0.035951, 0.052535, 0.090428, 0.19486, 0.51766", \
-                        "0.026448, 0.029530, 0.036994, 0.053730, 0.091760, 0.19573, 0.51880");
+                    values ("0.025469, 0.028536, 0.035909, 0.052422, 0.090245, 0.19424, 0.51727", \
+                        "0.025464, 0.028523, 0.035880, 0.052464, 0.090252, 0.19424, 0.51732", \
+                        "0.025468, 0.028497, 0.035895, 0.052440, 0.090239, 0.19422, 0.51728", \
+                        "0.025469, 0.028520, 0.035895, 0.052444, 0.090264, 0.19423, 0.51731", \
+                        "0.025631, 0.028652, 0.035984, 0.052539, 0.090314, 0.19424, 0.51730", \
+                        "0.025711, 0.028778, 0.036177, 0.052836, 0.090784, 0.19517, 0.51776", \
+                        "0.026624, 0.029724, 0.037206, 0.054023, 0.092157, 0.19605, 0.51888");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_125C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0050052;
-            rise_capacitance : 0.0050057;
-            fall_capacitance : 0.0050048;
+            capacitance : 0.0049879;
+            rise_capacitance : 0.0049911;
+            fall_capacitance : 0.0049846;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.035523, 0.039881, 0.051719, 0.083419, 0.17003, 0.41873, 1.1416", \
-                        "0.039742, 0.044043, 0.055747, 0.087377, 0.17409, 0.42284, 1.1458", \
-                        "0.048344, 0.052583, 0.064022, 0.095349, 0.18209, 0.43108, 1.1542", \
-                        "0.059153, 0.063763, 0.075536, 0.10672, 0.19321, 0.44230, 1.1654", \
-                        "0.068412, 0.073946, 0.087152, 0.11863, 0.20453, 0.45332, 1.1766", \
-                        "0.068366, 0.074808, 0.090634, 0.12465, 0.20913, 0.45674, 1.1794", \
-                        "0.041367, 0.048743, 0.066913, 0.10592, 0.18935, 0.43350, 1.1543");
+                    values ("0.035723, 0.040088, 0.051930, 0.083620, 0.17021, 0.41893, 1.1418", \
+                        "0.039940, 0.044253, 0.055961, 0.087581, 0.17427, 0.42314, 1.1460", \
+                        "0.048602, 0.052843, 0.064288, 0.095610, 0.18238, 0.43133, 1.1543", \
+                        "0.059543, 0.064159, 0.075946, 0.10712, 0.19360, 0.44267, 1.1659", \
+                        "0.068977, 0.074531, 0.087753, 0.11923, 0.20511, 0.45398, 1.1771", \
+                        "0.069157, 0.075609, 0.091456, 0.12548, 0.20995, 0.45754, 1.1802", \
+                        "0.042393, 0.049763, 0.067926, 0.10692, 0.19035, 0.43436, 1.1553");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.18651, 0.19123, 0.20241, 0.22636, 0.27552, 0.38404, 0.67227", \
-                        "0.18647, 0.19118, 0.20231, 0.22623, 0.27537, 0.38389, 0.67213", \
-                        "0.19330, 0.19799, 0.20911, 0.23299, 0.28210, 0.39061, 0.67890", \
-                        "0.21046, 0.21517, 0.22627, 0.25015, 0.29925, 0.40775, 0.69607", \
-                        "0.23804, 0.24276, 0.25389, 0.27778, 0.32690, 0.43543, 0.72371", \
-                        "0.28687, 0.29159, 0.30279, 0.32682, 0.37626, 0.48545, 0.77426", \
-                        "0.39521, 0.40023, 0.41216, 0.43771, 0.49002, 0.60316, 0.89405");
+                    values ("0.18753, 0.19226, 0.20350, 0.22756, 0.27694, 0.38571, 0.67392", \
+                        "0.18751, 0.19223, 0.20343, 0.22746, 0.27681, 0.38560, 0.67396", \
+                        "0.19432, 0.19905, 0.21023, 0.23422, 0.28355, 0.39231, 0.68067", \
+                        "0.21145, 0.21619, 0.22735, 0.25134, 0.30065, 0.40941, 0.69778", \
+                        "0.23899, 0.24372, 0.25492, 0.27892, 0.32825, 0.43703, 0.72540", \
+                        "0.28782, 0.29258, 0.30385, 0.32799, 0.37763, 0.48707, 0.77598", \
+                        "0.39628, 0.40132, 0.41330, 0.43896, 0.49145, 0.60479, 0.89577");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.015309, 0.020139, 0.034319, 0.075074, 0.19389, 0.54253, 1.5591", \
-                        "0.015350, 0.020154, 0.034304, 0.075072, 0.19395, 0.54275, 1.5593", \
-                        "0.016221, 0.020837, 0.034589, 0.075021, 0.19377, 0.54270, 1.5592", \
-                        "0.019288, 0.023690, 0.036636, 0.075816, 0.19397, 0.54292, 1.5592", \
-                        "0.024979, 0.029697, 0.041869, 0.078176, 0.19459, 0.54301, 1.5592", \
-                        "0.033622, 0.039063, 0.052471, 0.085045, 0.19555, 0.54337, 1.5595", \
-                        "0.048944, 0.054293, 0.068401, 0.098774, 0.19886, 0.54362, 1.5600");
+                    values ("0.015362, 0.020150, 0.034304, 0.075072, 0.19379, 0.54257, 1.5592", \
+                        "0.015400, 0.020216, 0.034349, 0.075092, 0.19376, 0.54279, 1.5592", \
+                        "0.016264, 0.020852, 0.034607, 0.075050, 0.19396, 0.54272, 1.5592", \
+                        "0.019356, 0.023722, 0.036668, 0.075789, 0.19390, 0.54292, 1.5593", \
+                        "0.025028, 0.029709, 0.041933, 0.078188, 0.19456, 0.54299, 1.5588", \
+                        "0.033635, 0.039102, 0.052524, 0.085001, 0.19556, 0.54347, 1.5595", \
+                        "0.048861, 0.054242, 0.068383, 0.098694, 0.19882, 0.54370, 1.5600");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027306, 0.030458, 0.038196, 0.056197, 0.099956, 0.22220, 0.60105", \
-                        "0.027350, 0.030481, 0.038189, 0.056229, 0.099963, 0.22221, 0.60107", \
-                        "0.027292, 0.030458, 0.038198, 0.056215, 0.099976, 0.22213, 0.60101", \
-                        "0.027362, 0.030500, 0.038202, 0.056214, 0.099983, 0.22213, 0.60085", \
-                        "0.027751, 0.030877, 0.038512, 0.056436, 0.10012, 0.22219, 0.60098", \
-                        "0.027801, 0.030960, 0.038740, 0.056852, 0.10081, 0.22329, 0.60139", \
-                        "0.031506, 0.034795, 0.042954, 0.061841, 0.10688, 0.22889, 0.60448");
+                    values ("0.027509, 0.030676, 0.038440, 0.056511, 0.10034, 0.22253, 0.60120", \
+                        "0.027542, 0.030656, 0.038433, 0.056531, 0.10035, 0.22253, 0.60102", \
+                        "0.027558, 0.030707, 0.038425, 0.056542, 0.10036, 0.22253, 0.60111", \
+                        "0.027554, 0.030710, 0.038446, 0.056522, 0.10039, 0.22254, 0.60103", \
+                        "0.027910, 0.031042, 0.038714, 0.056713, 0.10047, 0.22257, 0.60106", \
+                        "0.028041, 0.031175, 0.038987, 0.057143, 0.10118, 0.22366, 0.60163", \
+                        "0.031708, 0.035007, 0.043166, 0.062109, 0.10722, 0.22919, 0.60448");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_2__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.036573, 0.038550, 0.044254, 0.060320, 0.10566, 0.23646, 0.61675", \
-                        "0.036592, 0.038534, 0.044189, 0.060214, 0.10563, 0.23646, 0.61678", \
-                        "0.037438, 0.039290, 0.044732, 0.060608, 0.10608, 0.23702, 0.61740", \
-                        "0.040629, 0.042374, 0.047608, 0.063171, 0.10851, 0.23953, 0.62001", \
-                        "0.049378, 0.050964, 0.055893, 0.070977, 0.11586, 0.24677, 0.62730", \
-                        "0.070492, 0.071812, 0.076270, 0.090717, 0.13470, 0.26492, 0.64531", \
-                        "0.11885, 0.11977, 0.12351, 0.13692, 0.17948, 0.30807, 0.68743");
+                    values ("0.036562, 0.038537, 0.044235, 0.060316, 0.10566, 0.23647, 0.61673", \
+                        "0.036595, 0.038560, 0.044173, 0.060180, 0.10561, 0.23649, 0.61676", \
+                        "0.037421, 0.039270, 0.044712, 0.060586, 0.10605, 0.23704, 0.61738", \
+                        "0.040610, 0.042359, 0.047591, 0.063152, 0.10848, 0.23951, 0.61997", \
+                        "0.049356, 0.050945, 0.055876, 0.070956, 0.11583, 0.24675, 0.62727", \
+                        "0.070453, 0.071773, 0.076232, 0.090677, 0.13466, 0.26487, 0.64526", \
+                        "0.11875, 0.11967, 0.12342, 0.13684, 0.17940, 0.30801, 0.68734");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.068515, 0.066184, 0.059944, 0.043602, -0.0015302, -0.13212, -0.51234", \
-                        "0.067084, 0.064737, 0.058491, 0.042127, -0.0030342, -0.13362, -0.51383", \
-                        "0.066292, 0.063955, 0.057686, 0.041312, -0.0038540, -0.13448, -0.51467", \
-                        "0.067315, 0.064972, 0.058703, 0.042321, -0.0028755, -0.13349, -0.51367", \
-                        "0.070657, 0.068310, 0.062023, 0.045594, 0.00038182, -0.13021, -0.51038", \
-                        "0.080297, 0.077932, 0.071656, 0.055170, 0.0099109, -0.12072, -0.50079", \
-                        "0.11209, 0.10967, 0.10321, 0.086382, 0.040794, -0.089967, -0.47016");
+                    values ("0.069071, 0.066737, 0.060485, 0.044121, -0.0010251, -0.13165, -0.51185", \
+                        "0.067651, 0.065299, 0.059046, 0.042656, -0.0025229, -0.13311, -0.51326", \
+                        "0.066861, 0.064509, 0.058240, 0.041843, -0.0033401, -0.13398, -0.51416", \
+                        "0.067877, 0.065531, 0.059256, 0.042847, -0.0023611, -0.13300, -0.51317", \
+                        "0.071214, 0.068861, 0.062561, 0.046118, 0.00088745, -0.12970, -0.50989", \
+                        "0.080853, 0.078504, 0.072196, 0.055699, 0.010425, -0.12022, -0.50028", \
+                        "0.11266, 0.11023, 0.10377, 0.086916, 0.041312, -0.089465, -0.46966");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.035523, 0.039881, 0.051719, 0.083419, 0.17003, 0.41873, 1.1416", \
-                        "0.039742, 0.044043, 0.055747, 0.087377, 0.17409, 0.42284, 1.1458", \
-                        "0.048344, 0.052583, 0.064022, 0.095349, 0.18209, 0.43108, 1.1542", \
-                        "0.059153, 0.063763, 0.075536, 0.10672, 0.19321, 0.44230, 1.1654", \
-                        "0.068412, 0.073946, 0.087152, 0.11863, 0.20453, 0.45332, 1.1766", \
-                        "0.068366, 0.074808, 0.090634, 0.12465, 0.20913, 0.45674, 1.1794", \
-                        "0.041367, 0.048743, 0.066913, 0.10592, 0.18935, 0.43350, 1.1543");
+                    values ("0.035723, 0.040088, 0.051930, 0.083620, 0.17021, 0.41893, 1.1418", \
+                        "0.039940, 0.044253, 0.055961, 0.087581, 0.17427, 0.42314, 1.1460", \
+                        "0.048602, 0.052843, 0.064288, 0.095610, 0.18238, 0.43133, 1.1543", \
+                        "0.059543, 0.064159, 0.075946, 0.10712, 0.19360, 0.44267, 1.1659", \
+                        "0.068977, 0.074531, 0.087753, 0.11923, 0.20511, 0.45398, 1.1771", \
+                        "0.069157, 0.075609, 0.091456, 0.12548, 0.20995, 0.45754, 1.1802", \
+                        "0.042393, 0.049763, 0.067926, 0.10692, 0.19035, 0.43436, 1.1553");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.18651, 0.19123, 0.20241, 0.22636, 0.27552, 0.38404, 0.67227", \
-                        "0.18647, 0.19118, 0.20231, 0.22623, 0.27537, 0.38389, 0.67213", \
-                        "0.19330, 0.19799, 0.20911, 0.23299, 0.28210, 0.39061, 0.67890", \
-                        "0.21046, 0.21517, 0.22627, 0.25015, 0.29925, 0.40775, 0.69607", \
-                        "0.23804, 0.24276, 0.25389, 0.27778, 0.32690, 0.43543, 0.72371", \
-                        "0.28687, 0.29159, 0.30279, 0.32682, 0.37626, 0.48545, 0.77426", \
-                        "0.39521, 0.40023, 0.41216, 0.43771, 0.49002, 0.60316, 0.89405");
+                    values ("0.18753, 0.19226, 0.20350, 0.22756, 0.27694, 0.38571, 0.67392", \
+                        "0.18751, 0.19223, 0.20343, 0.22746, 0.27681, 0.38560, 0.67396", \
+                        "0.19432, 0.19905, 0.21023, 0.23422, 0.28355, 0.39231, 0.68067", \
+                        "0.21145, 0.21619, 0.22735, 0.25134, 0.30065, 0.40941, 0.69778", \
+                        "0.23899, 0.24372, 0.25492, 0.27892, 0.32825, 0.43703, 0.72540", \
+                        "0.28782, 0.29258, 0.30385, 0.32799, 0.37763, 0.48707, 0.77598", \
+                        "0.39628, 0.40132, 0.41330, 0.43896, 0.49145, 0.60479, 0.89577");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.015309, 0.020139, 0.034319, 0.075074, 0.19389, 0.54253, 1.5591", \
-                        "0.015350, 0.020154, 0.034304, 0.075072, 0.19395, 0.54275, 1.5593", \
-                        "0.016221, 0.020837, 0.034589, 0.075021, 0.19377, 0.54270, 1.5592", \
-                        "0.019288, 0.023690, 0.036636, 0.075816, 0.19397, 0.54292, 1.5592", \
-                        "0.024979, 0.029697, 0.041869, 0.078176, 0.19459, 0.54301, 1.5592", \
-                        "0.033622, 0.039063, 0.052471, 0.085045, 0.19555, 0.54337, 1.5595", \
-                        "0.048944, 0.054293, 0.068401, 0.098774, 0.19886, 0.54362, 1.5600");
+                    values ("0.015362, 0.020150, 0.034304, 0.075072, 0.19379, 0.54257, 1.5592", \
+                        "0.015400, 0.020216, 0.034349, 0.075092, 0.19376, 0.54279, 1.5592", \
+                        "0.016264, 0.020852, 0.034607, 0.075050, 0.19396, 0.54272, 1.5592", \
+                        "0.019356, 0.023722, 0.036668, 0.075789, 0.19390, 0.54292, 1.5593", \
+                        "0.025028, 0.029709, 0.041933, 0.078188, 0.19456, 0.54299, 1.5588", \
+                        "0.033635, 0.039102, 0.052524, 0.085001, 0.19556, 0.54347, 1.5595", \
+                        "0.048861, 0.054242, 0.068383, 0.098694, 0.19882, 0.54370, 1.5600");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027306, 0.030458, 0.038196, 0.056197, 0.099956, 0.22220, 0.60105", \
-                        "0.027350, 0.030481, 0.038189, 0.056229, 0.099963, 0.22221, 0.60107", \
-                        "0.027292, 0.030458, 0.038198, 0.056215, 0.099976, 0.22213, 0.60101", \
-                        "0.027362, 0.030500, 0.038202, 0.056214, 0.099983, 0.22213, 0.60085", \
-                        "0.027751, 0.030877, 0.038512, 0.056436, 0.10012, 0.22219, 0.60098", \
-                        "0.027801, 0.030960, 0.038740, 0.056852, 0.10081, 0.22329, 0.60139", \
-                        "0.031506, 0.034795, 0.042954, 0.061841, 0.10688, 0.22889, 0.60448");
+                    values ("0.027509, 0.030676, 0.038440, 0.056511, 0.10034, 0.22253, 0.60120", \
+                        "0.027542, 0.030656, 0.038433, 0.056531, 0.10035, 0.22253, 0.60102", \
+                        "0.027558, 0.030707, 0.038425, 0.056542, 0.10036, 0.22253, 0.60111", \
+                        "0.027554, 0.030710, 0.038446, 0.056522, 0.10039, 0.22254, 0.60103", \
+                        "0.027910, 0.031042, 0.038714, 0.056713, 0.10047, 0.22257, 0.60106", \
+                        "0.028041, 0.031175, 0.038987, 0.057143, 0.10118, 0.22366, 0.60163", \
+                        "0.031708, 0.035007, 0.043166, 0.062109, 0.10722, 0.22919, 0.60448");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048389;
-            rise_capacitance : 0.0048407;
-            fall_capacitance : 0.0048371;
+            capacitance : 0.0048188;
+            rise_capacitance : 0.0048210;
+            fall_capacitance : 0.0048165;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_n40C_1v95") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.27940;
+            max_capacitance : 0.27951;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032018, 0.036301, 0.048095, 0.080068, 0.16882, 0.42452, 1.1676", \
-                        "0.036544, 0.040741, 0.052400, 0.084304, 0.17321, 0.42901, 1.1720", \
-                        "0.045380, 0.049542, 0.061003, 0.092716, 0.18174, 0.43779, 1.1809", \
-                        "0.057375, 0.061701, 0.073248, 0.10489, 0.19386, 0.45012, 1.1936", \
-                        "0.070941, 0.076201, 0.088607, 0.12016, 0.20894, 0.46524, 1.2089", \
-                        "0.081204, 0.088303, 0.10403, 0.13671, 0.22465, 0.48068, 1.2246", \
-                        "0.079851, 0.089007, 0.10903, 0.14603, 0.23281, 0.48780, 1.2315");
+                    values ("0.032196, 0.036477, 0.048264, 0.080246, 0.16903, 0.42463, 1.1677", \
+                        "0.036722, 0.040928, 0.052580, 0.084474, 0.17339, 0.42919, 1.1722", \
+                        "0.045631, 0.049796, 0.061235, 0.092970, 0.18201, 0.43803, 1.1813", \
+                        "0.057757, 0.062089, 0.073635, 0.10527, 0.19423, 0.45039, 1.1939", \
+                        "0.071517, 0.076784, 0.089203, 0.12075, 0.20952, 0.46586, 1.2095", \
+                        "0.082059, 0.089175, 0.10490, 0.13758, 0.22550, 0.48161, 1.2255", \
+                        "0.081044, 0.090173, 0.11030, 0.14723, 0.23402, 0.48902, 1.2326");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.18322, 0.18802, 0.19900, 0.22110, 0.26312, 0.35212, 0.58194", \
-                        "0.18483, 0.18958, 0.20052, 0.22258, 0.26457, 0.35357, 0.58334", \
-                        "0.19488, 0.19962, 0.21055, 0.23259, 0.27455, 0.36355, 0.59335", \
-                        "0.22045, 0.22520, 0.23612, 0.25815, 0.30011, 0.38911, 0.61892", \
-                        "0.26480, 0.26955, 0.28045, 0.30247, 0.34444, 0.43344, 0.66326", \
-                        "0.33778, 0.34254, 0.35350, 0.37563, 0.41781, 0.50727, 0.73738", \
-                        "0.47596, 0.48073, 0.49169, 0.51382, 0.55596, 0.64527, 0.87562");
+                    values ("0.18427, 0.18909, 0.20013, 0.22237, 0.26463, 0.35390, 0.58377", \
+                        "0.18589, 0.19066, 0.20167, 0.22387, 0.26610, 0.35537, 0.58528", \
+                        "0.19594, 0.20071, 0.21170, 0.23387, 0.27608, 0.36534, 0.59525", \
+                        "0.22151, 0.22627, 0.23727, 0.25943, 0.30162, 0.39088, 0.62082", \
+                        "0.26578, 0.27055, 0.28153, 0.30369, 0.34589, 0.43516, 0.66509", \
+                        "0.33874, 0.34352, 0.35456, 0.37682, 0.41923, 0.50895, 0.73919", \
+                        "0.47687, 0.48167, 0.49270, 0.51497, 0.55736, 0.64694, 0.87739");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.013932, 0.019021, 0.034017, 0.076868, 0.20205, 0.56775, 1.6333", \
-                        "0.013908, 0.019064, 0.034044, 0.076959, 0.20207, 0.56798, 1.6332", \
-                        "0.014552, 0.019473, 0.034170, 0.076887, 0.20211, 0.56801, 1.6330", \
-                        "0.016606, 0.021111, 0.035115, 0.077279, 0.20214, 0.56798, 1.6333", \
-                        "0.022008, 0.026083, 0.038293, 0.078212, 0.20252, 0.56812, 1.6331", \
-                        "0.031893, 0.036621, 0.047373, 0.081598, 0.20267, 0.56824, 1.6334", \
-                        "0.045962, 0.051521, 0.062788, 0.090098, 0.20353, 0.56874, 1.6340");
+                    values ("0.013928, 0.019067, 0.034033, 0.076957, 0.20214, 0.56790, 1.6332", \
+                        "0.013944, 0.019077, 0.034053, 0.076965, 0.20212, 0.56798, 1.6331", \
+                        "0.014532, 0.019464, 0.034113, 0.076933, 0.20217, 0.56766, 1.6333", \
+                        "0.016634, 0.021163, 0.035147, 0.077306, 0.20219, 0.56774, 1.6332", \
+                        "0.022088, 0.026128, 0.038333, 0.078223, 0.20242, 0.56792, 1.6332", \
+                        "0.031967, 0.036645, 0.047376, 0.081596, 0.20263, 0.56820, 1.6334", \
+                        "0.045839, 0.051436, 0.062759, 0.090107, 0.20345, 0.56871, 1.6333");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024079, 0.027045, 0.034105, 0.048999, 0.082926, 0.17614, 0.46482", \
-                        "0.024082, 0.027053, 0.034108, 0.048994, 0.082942, 0.17618, 0.46481", \
-                        "0.024087, 0.027058, 0.034107, 0.048997, 0.082953, 0.17618, 0.46481", \
-                        "0.024092, 0.027040, 0.034095, 0.049029, 0.082963, 0.17617, 0.46481", \
-                        "0.024101, 0.027068, 0.034107, 0.049014, 0.082960, 0.17618, 0.46481", \
-                        "0.024269, 0.027233, 0.034336, 0.049347, 0.083428, 0.17699, 0.46514", \
-                        "0.024302, 0.027265, 0.034329, 0.049318, 0.083344, 0.17669, 0.46589");
+                    values ("0.024258, 0.027225, 0.034310, 0.049322, 0.083317, 0.17651, 0.46491", \
+                        "0.024241, 0.027233, 0.034324, 0.049328, 0.083334, 0.17652, 0.46492", \
+                        "0.024248, 0.027215, 0.034320, 0.049325, 0.083340, 0.17652, 0.46492", \
+                        "0.024245, 0.027230, 0.034332, 0.049322, 0.083352, 0.17648, 0.46490", \
+                        "0.024244, 0.027246, 0.034346, 0.049366, 0.083326, 0.17653, 0.46492", \
+                        "0.024427, 0.027420, 0.034559, 0.049651, 0.083823, 0.17732, 0.46523", \
+                        "0.024466, 0.027450, 0.034573, 0.049647, 0.083751, 0.17706, 0.46597");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_2__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033873, 0.035910, 0.041664, 0.057739, 0.10308, 0.23387, 0.61410", \
-                        "0.033855, 0.035854, 0.041527, 0.057564, 0.10297, 0.23385, 0.61413", \
-                        "0.034149, 0.036082, 0.041652, 0.057611, 0.10311, 0.23412, 0.61447", \
-                        "0.035775, 0.037643, 0.043081, 0.058896, 0.10438, 0.23552, 0.61594", \
-                        "0.040162, 0.041923, 0.047184, 0.062805, 0.10814, 0.23935, 0.61994", \
-                        "0.050362, 0.051998, 0.057046, 0.072344, 0.11740, 0.24846, 0.62922", \
-                        "0.073341, 0.074784, 0.079501, 0.094383, 0.13893, 0.26964, 0.65033");
+                    values ("0.033860, 0.035896, 0.041649, 0.057720, 0.10306, 0.23386, 0.61409", \
+                        "0.033846, 0.035841, 0.041515, 0.057553, 0.10297, 0.23383, 0.61411", \
+                        "0.034142, 0.036076, 0.041635, 0.057600, 0.10310, 0.23411, 0.61446", \
+                        "0.035774, 0.037642, 0.043084, 0.058895, 0.10438, 0.23551, 0.61600", \
+                        "0.040176, 0.041937, 0.047201, 0.062818, 0.10816, 0.23936, 0.61996", \
+                        "0.050393, 0.052031, 0.057085, 0.072379, 0.11744, 0.24848, 0.62926", \
+                        "0.073387, 0.074832, 0.079553, 0.094436, 0.13899, 0.26970, 0.65038");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.059211, 0.057291, 0.052015, 0.037053, -0.0071559, -0.13738, -0.51740", \
-                        "0.057855, 0.055910, 0.050626, 0.035631, -0.0086106, -0.13880, -0.51878", \
-                        "0.056903, 0.054972, 0.049678, 0.034683, -0.0095706, -0.13979, -0.51981", \
-                        "0.056958, 0.055014, 0.049723, 0.034713, -0.0095480, -0.13977, -0.51979", \
-                        "0.058051, 0.056122, 0.050817, 0.035787, -0.0084714, -0.13869, -0.51869", \
-                        "0.060798, 0.058857, 0.053555, 0.038518, -0.0057628, -0.13597, -0.51595", \
-                        "0.067634, 0.065670, 0.060382, 0.045317, 0.0010280, -0.12917, -0.50913");
+                    values ("0.059692, 0.057764, 0.052476, 0.037512, -0.0066904, -0.13690, -0.51693", \
+                        "0.058334, 0.056393, 0.051101, 0.036098, -0.0081366, -0.13835, -0.51832", \
+                        "0.057391, 0.055453, 0.050153, 0.035152, -0.0091053, -0.13932, -0.51932", \
+                        "0.057440, 0.055498, 0.050199, 0.035183, -0.0090784, -0.13930, -0.51932", \
+                        "0.058537, 0.056601, 0.051293, 0.036260, -0.0079993, -0.13822, -0.51822", \
+                        "0.061280, 0.059337, 0.054028, 0.038983, -0.0052974, -0.13550, -0.51549", \
+                        "0.068103, 0.066128, 0.060847, 0.045783, 0.0014921, -0.12870, -0.50867");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032018, 0.036301, 0.048095, 0.080068, 0.16882, 0.42452, 1.1676", \
-                        "0.036544, 0.040741, 0.052400, 0.084304, 0.17321, 0.42901, 1.1720", \
-                        "0.045380, 0.049542, 0.061003, 0.092716, 0.18174, 0.43779, 1.1809", \
-                        "0.057375, 0.061701, 0.073248, 0.10489, 0.19386, 0.45012, 1.1936", \
-                        "0.070941, 0.076201, 0.088607, 0.12016, 0.20894, 0.46524, 1.2089", \
-                        "0.081204, 0.088303, 0.10403, 0.13671, 0.22465, 0.48068, 1.2246", \
-                        "0.079851, 0.089007, 0.10903, 0.14603, 0.23281, 0.48780, 1.2315");
+                    values ("0.032196, 0.036477, 0.048264, 0.080246, 0.16903, 0.42463, 1.1677", \
+                        "0.036722, 0.040928, 0.052580, 0.084474, 0.17339, 0.42919, 1.1722", \
+                        "0.045631, 0.049796, 0.061235, 0.092970, 0.18201, 0.43803, 1.1813", \
+                        "0.057757, 0.062089, 0.073635, 0.10527, 0.19423, 0.45039, 1.1939", \
+                        "0.071517, 0.076784, 0.089203, 0.12075, 0.20952, 0.46586, 1.2095", \
+                        "0.082059, 0.089175, 0.10490, 0.13758, 0.22550, 0.48161, 1.2255", \
+                        "0.081044, 0.090173, 0.11030, 0.14723, 0.23402, 0.48902, 1.2326");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.18322, 0.18802, 0.19900, 0.22110, 0.26312, 0.35212, 0.58194", \
-                        "0.18483, 0.18958, 0.20052, 0.22258, 0.26457, 0.35357, 0.58334", \
-                        "0.19488, 0.19962, 0.21055, 0.23259, 0.27455, 0.36355, 0.59335", \
-                        "0.22045, 0.22520, 0.23612, 0.25815, 0.30011, 0.38911, 0.61892", \
-                        "0.26480, 0.26955, 0.28045, 0.30247, 0.34444, 0.43344, 0.66326", \
-                        "0.33778, 0.34254, 0.35350, 0.37563, 0.41781, 0.50727, 0.73738", \
-                        "0.47596, 0.48073, 0.49169, 0.51382, 0.55596, 0.64527, 0.87562");
+                    values ("0.18427, 0.18909, 0.20013, 0.22237, 0.26463, 0.35390, 0.58377", \
+                        "0.18589, 0.19066, 0.20167, 0.22387, 0.26610, 0.35537, 0.58528", \
+                        "0.19594, 0.20071, 0.21170, 0.23387, 0.27608, 0.36534, 0.59525", \
+                        "0.22151, 0.22627, 0.23727, 0.25943, 0.30162, 0.39088, 0.62082", \
+                        "0.26578, 0.27055, 0.28153, 0.30369, 0.34589, 0.43516, 0.66509", \
+                        "0.33874, 0.34352, 0.35456, 0.37682, 0.41923, 0.50895, 0.73919", \
+                        "0.47687, 0.48167, 0.49270, 0.51497, 0.55736, 0.64694, 0.87739");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.013932, 0.019021, 0.034017, 0.076868, 0.20205, 0.56775, 1.6333", \
-                        "0.013908, 0.019064, 0.034044, 0.076959, 0.20207, 0.56798, 1.6332", \
-                        "0.014552, 0.019473, 0.034170, 0.076887, 0.20211, 0.56801, 1.6330", \
-                        "0.016606, 0.021111, 0.035115, 0.077279, 0.20214, 0.56798, 1.6333", \
-                        "0.022008, 0.026083, 0.038293, 0.078212, 0.20252, 0.56812, 1.6331", \
-                        "0.031893, 0.036621, 0.047373, 0.081598, 0.20267, 0.56824, 1.6334", \
-                        "0.045962, 0.051521, 0.062788, 0.090098, 0.20353, 0.56874, 1.6340");
+                    values ("0.013928, 0.019067, 0.034033, 0.076957, 0.20214, 0.56790, 1.6332", \
+                        "0.013944, 0.019077, 0.034053, 0.076965, 0.20212, 0.56798, 1.6331", \
+                        "0.014532, 0.019464, 0.034113, 0.076933, 0.20217, 0.56766, 1.6333", \
+                        "0.016634, 0.021163, 0.035147, 0.077306, 0.20219, 0.56774, 1.6332", \
+                        "0.022088, 0.026128, 0.038333, 0.078223, 0.20242, 0.56792, 1.6332", \
+                        "0.031967, 0.036645, 0.047376, 0.081596, 0.20263, 0.56820, 1.6334", \
+                        "0.045839, 0.051436, 0.062759, 0.090107, 0.20345, 0.56871, 1.6333");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024079, 0.027045, 0.034105, 0.048999, 0.082926, 0.17614, 0.46482", \
-                        "0.024082, 0.027053, 0.034108, 0.048994, 0.082942, 0.17618, 0.46481", \
-                        "0.024087, 0.027058, 0.034107, 0.048997, 0.082953, 0.17618, 0.46481", \
-                        "0.024092, 0.027040, 0.034095, 0.049029, 0.082963, 0.17617, 0.46481", \
-                        "0.024101, 0.027068, 0.034107, 0.049014, 0.082960, 0.17618, 0.46481", \
-                        "0.024269, 0.027233, 0.034336, 0.049347, 0.083428, 0.17699, 0.46514", \
-                        "0.024302, 0.027265, 0.034329, 0.049318, 0.083344, 0.17669, 0.46589");
+                    values ("0.024258, 0.027225, 0.034310, 0.049322, 0.083317, 0.17651, 0.46491", \
+                        "0.024241, 0.027233, 0.034324, 0.049328, 0.083334, 0.17652, 0.46492", \
+                        "0.024248, 0.027215, 0.034320, 0.049325, 0.083340, 0.17652, 0.46492", \
+                        "0.024245, 0.027230, 0.034332, 0.049322, 0.083352, 0.17648, 0.46490", \
+                        "0.024244, 0.027246, 0.034346, 0.049366, 0.083326, 0.17653, 0.46492", \
+                        "0.024427, 0.027420, 0.034559, 0.049651, 0.083823, 0.17732, 0.46523", \
+                        "0.024466, 0.027450, 0.034573, 0.049647, 0.083751, 0.17706, 0.46597");
                 }
             }
         }

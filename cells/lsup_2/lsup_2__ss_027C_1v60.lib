@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_027C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045270;
-            rise_capacitance : 0.0045213;
-            fall_capacitance : 0.0045326;
+            capacitance : 0.0045097;
+            rise_capacitance : 0.0045070;
+            fall_capacitance : 0.0045124;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_027C_1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.15072;
+            max_capacitance : 0.15075;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_2__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.068065, 0.076610, 0.099727, 0.16101, 0.33056, 0.81931, 2.2410", \
-                        "0.073930, 0.082443, 0.10548, 0.16678, 0.33642, 0.82522, 2.2469", \
-                        "0.087608, 0.095965, 0.11876, 0.18004, 0.35000, 0.83901, 2.2608", \
-                        "0.11796, 0.12621, 0.14881, 0.20993, 0.38012, 0.86953, 2.2915", \
-                        "0.17239, 0.18105, 0.20415, 0.26541, 0.43562, 0.92536, 2.3477", \
-                        "0.26901, 0.27865, 0.30302, 0.36510, 0.53569, 1.0256, 2.4482", \
-                        "0.45377, 0.46600, 0.49360, 0.55726, 0.72746, 1.2178, 2.6407");
+                    values ("0.068487, 0.077032, 0.10015, 0.16144, 0.33098, 0.81973, 2.2413", \
+                        "0.074370, 0.082867, 0.10591, 0.16721, 0.33682, 0.82564, 2.2473", \
+                        "0.088039, 0.096377, 0.11922, 0.18047, 0.35042, 0.83943, 2.2612", \
+                        "0.11848, 0.12674, 0.14934, 0.21043, 0.38066, 0.87006, 2.2920", \
+                        "0.17324, 0.18191, 0.20500, 0.26625, 0.43644, 0.92616, 2.3485", \
+                        "0.27036, 0.28002, 0.30438, 0.36642, 0.53700, 1.0269, 2.4495", \
+                        "0.45571, 0.46792, 0.49551, 0.55915, 0.72935, 1.2197, 2.6425");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.46325, 0.47386, 0.49692, 0.54127, 0.62445, 0.79941, 1.2496", \
-                        "0.46318, 0.47370, 0.49675, 0.54110, 0.62429, 0.79925, 1.2494", \
-                        "0.47214, 0.48262, 0.50562, 0.54990, 0.63300, 0.80797, 1.2581", \
-                        "0.50489, 0.51543, 0.53835, 0.58258, 0.66567, 0.84059, 1.2907", \
-                        "0.58950, 0.59996, 0.62290, 0.66712, 0.75016, 0.92510, 1.3753", \
-                        "0.76137, 0.77182, 0.79476, 0.83894, 0.92195, 1.0968, 1.5471", \
-                        "1.0720, 1.0825, 1.1056, 1.1500, 1.2335, 1.4088, 1.8588");
+                    values ("0.46611, 0.47683, 0.50006, 0.54472, 0.62841, 0.80389, 1.2543", \
+                        "0.46614, 0.47675, 0.50001, 0.54468, 0.62834, 0.80385, 1.2542", \
+                        "0.47517, 0.48571, 0.50888, 0.55352, 0.63712, 0.81264, 1.2629", \
+                        "0.50799, 0.51856, 0.54166, 0.58621, 0.66977, 0.84526, 1.2956", \
+                        "0.59243, 0.60308, 0.62618, 0.67073, 0.75432, 0.92981, 1.3801", \
+                        "0.76420, 0.77484, 0.79795, 0.84249, 0.92599, 1.1014, 1.5519", \
+                        "1.0748, 1.0854, 1.1086, 1.1534, 1.2374, 1.4132, 1.8634");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.028981, 0.038746, 0.066495, 0.14481, 0.37432, 1.0470, 3.0071", \
-                        "0.029053, 0.038757, 0.066488, 0.14493, 0.37434, 1.0469, 3.0072", \
-                        "0.028992, 0.038765, 0.066465, 0.14489, 0.37453, 1.0469, 3.0072", \
-                        "0.029236, 0.038876, 0.066424, 0.14471, 0.37435, 1.0470, 3.0070", \
-                        "0.032231, 0.041455, 0.068301, 0.14544, 0.37453, 1.0469, 3.0071", \
-                        "0.038764, 0.047382, 0.072698, 0.14776, 0.37546, 1.0469, 3.0072", \
-                        "0.055087, 0.062035, 0.083031, 0.15193, 0.37670, 1.0481, 3.0074");
+                    values ("0.028965, 0.038767, 0.066504, 0.14479, 0.37430, 1.0469, 3.0072", \
+                        "0.029095, 0.038776, 0.066531, 0.14486, 0.37453, 1.0469, 3.0072", \
+                        "0.029004, 0.038749, 0.066528, 0.14484, 0.37441, 1.0469, 3.0072", \
+                        "0.029354, 0.038876, 0.066441, 0.14479, 0.37451, 1.0469, 3.0071", \
+                        "0.032228, 0.041469, 0.068317, 0.14531, 0.37449, 1.0469, 3.0071", \
+                        "0.038778, 0.047414, 0.072675, 0.14761, 0.37542, 1.0468, 3.0070", \
+                        "0.054740, 0.061899, 0.082889, 0.15186, 0.37663, 1.0478, 3.0071");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052578, 0.057643, 0.069951, 0.097593, 0.16371, 0.34667, 0.91290", \
-                        "0.052546, 0.057739, 0.069893, 0.097526, 0.16375, 0.34668, 0.91286", \
-                        "0.052561, 0.057663, 0.069881, 0.097592, 0.16375, 0.34668, 0.91289", \
-                        "0.052426, 0.057725, 0.069830, 0.097600, 0.16369, 0.34667, 0.91291", \
-                        "0.052636, 0.057677, 0.069903, 0.097607, 0.16378, 0.34668, 0.91286", \
-                        "0.052655, 0.057648, 0.069871, 0.097617, 0.16376, 0.34668, 0.91290", \
-                        "0.052972, 0.058154, 0.070422, 0.098258, 0.16458, 0.34720, 0.91287");
+                    values ("0.052835, 0.058137, 0.070514, 0.098209, 0.16449, 0.34732, 0.91310", \
+                        "0.053076, 0.058110, 0.070421, 0.098229, 0.16451, 0.34729, 0.91307", \
+                        "0.052944, 0.058134, 0.070356, 0.098264, 0.16454, 0.34735, 0.91294", \
+                        "0.053082, 0.058142, 0.070350, 0.098269, 0.16453, 0.34736, 0.91309", \
+                        "0.052856, 0.058142, 0.070410, 0.098213, 0.16456, 0.34735, 0.91306", \
+                        "0.052957, 0.058124, 0.070363, 0.098283, 0.16452, 0.34735, 0.91311", \
+                        "0.053437, 0.058657, 0.070922, 0.098889, 0.16540, 0.34781, 0.91300");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_2__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024120, 0.025484, 0.029301, 0.039976, 0.070346, 0.15833, 0.41428", \
-                        "0.024066, 0.025428, 0.029222, 0.039891, 0.070276, 0.15828, 0.41423", \
-                        "0.023953, 0.025280, 0.029047, 0.039718, 0.070162, 0.15820, 0.41417", \
-                        "0.024025, 0.025329, 0.029060, 0.039720, 0.070220, 0.15834, 0.41436", \
-                        "0.025199, 0.026486, 0.030166, 0.040777, 0.071288, 0.15950, 0.41556", \
-                        "0.028558, 0.029807, 0.033434, 0.043979, 0.074448, 0.16271, 0.41887", \
-                        "0.036853, 0.038027, 0.041559, 0.052010, 0.082411, 0.17065, 0.42690");
+                    values ("0.024121, 0.025481, 0.029297, 0.039973, 0.070345, 0.15833, 0.41428", \
+                        "0.024064, 0.025427, 0.029220, 0.039895, 0.070294, 0.15828, 0.41423", \
+                        "0.023951, 0.025281, 0.029048, 0.039718, 0.070163, 0.15820, 0.41417", \
+                        "0.024025, 0.025335, 0.029065, 0.039727, 0.070225, 0.15834, 0.41433", \
+                        "0.025214, 0.026497, 0.030181, 0.040796, 0.071303, 0.15952, 0.41558", \
+                        "0.028581, 0.029833, 0.033461, 0.044004, 0.074474, 0.16273, 0.41890", \
+                        "0.036875, 0.038054, 0.041587, 0.052037, 0.082439, 0.17068, 0.42693");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.038461, 0.037319, 0.033969, 0.023986, -0.0057492, -0.093399, -0.34923", \
-                        "0.037616, 0.036479, 0.033122, 0.023135, -0.0065977, -0.094260, -0.35014", \
-                        "0.036717, 0.035593, 0.032224, 0.022219, -0.0075201, -0.095182, -0.35106", \
-                        "0.036059, 0.034913, 0.031531, 0.021537, -0.0082281, -0.095890, -0.35176", \
-                        "0.035647, 0.034511, 0.031139, 0.021144, -0.0086367, -0.096294, -0.35217", \
-                        "0.035972, 0.034834, 0.031456, 0.021448, -0.0083311, -0.096002, -0.35186", \
-                        "0.036957, 0.035812, 0.032432, 0.022422, -0.0073539, -0.095030, -0.35088");
+                    values ("0.038729, 0.037586, 0.034234, 0.024249, -0.0054787, -0.093138, -0.34896", \
+                        "0.037896, 0.036749, 0.033397, 0.023410, -0.0063235, -0.093982, -0.34986", \
+                        "0.037008, 0.035880, 0.032510, 0.022503, -0.0072295, -0.094896, -0.35076", \
+                        "0.036350, 0.035204, 0.031821, 0.021809, -0.0079427, -0.095601, -0.35147", \
+                        "0.035951, 0.034805, 0.031434, 0.021426, -0.0083455, -0.096002, -0.35186", \
+                        "0.036269, 0.035124, 0.031755, 0.021742, -0.0080371, -0.095704, -0.35156", \
+                        "0.037262, 0.036115, 0.032734, 0.022722, -0.0070537, -0.094725, -0.35058");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_2__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.068065, 0.076610, 0.099727, 0.16101, 0.33056, 0.81931, 2.2410", \
-                        "0.073930, 0.082443, 0.10548, 0.16678, 0.33642, 0.82522, 2.2469", \
-                        "0.087608, 0.095965, 0.11876, 0.18004, 0.35000, 0.83901, 2.2608", \
-                        "0.11796, 0.12621, 0.14881, 0.20993, 0.38012, 0.86953, 2.2915", \
-                        "0.17239, 0.18105, 0.20415, 0.26541, 0.43562, 0.92536, 2.3477", \
-                        "0.26901, 0.27865, 0.30302, 0.36510, 0.53569, 1.0256, 2.4482", \
-                        "0.45377, 0.46600, 0.49360, 0.55726, 0.72746, 1.2178, 2.6407");
+                    values ("0.068487, 0.077032, 0.10015, 0.16144, 0.33098, 0.81973, 2.2413", \
+                        "0.074370, 0.082867, 0.10591, 0.16721, 0.33682, 0.82564, 2.2473", \
+                        "0.088039, 0.096377, 0.11922, 0.18047, 0.35042, 0.83943, 2.2612", \
+                        "0.11848, 0.12674, 0.14934, 0.21043, 0.38066, 0.87006, 2.2920", \
+                        "0.17324, 0.18191, 0.20500, 0.26625, 0.43644, 0.92616, 2.3485", \
+                        "0.27036, 0.28002, 0.30438, 0.36642, 0.53700, 1.0269, 2.4495", \
+                        "0.45571, 0.46792, 0.49551, 0.55915, 0.72935, 1.2197, 2.6425");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.46325, 0.47386, 0.49692, 0.54127, 0.62445, 0.79941, 1.2496", \
-                        "0.46318, 0.47370, 0.49675, 0.54110, 0.62429, 0.79925, 1.2494", \
-                        "0.47214, 0.48262, 0.50562, 0.54990, 0.63300, 0.80797, 1.2581", \
-                        "0.50489, 0.51543, 0.53835, 0.58258, 0.66567, 0.84059, 1.2907", \
-                        "0.58950, 0.59996, 0.62290, 0.66712, 0.75016, 0.92510, 1.3753", \
-                        "0.76137, 0.77182, 0.79476, 0.83894, 0.92195, 1.0968, 1.5471", \
-                        "1.0720, 1.0825, 1.1056, 1.1500, 1.2335, 1.4088, 1.8588");
+                    values ("0.46611, 0.47683, 0.50006, 0.54472, 0.62841, 0.80389, 1.2543", \
+                        "0.46614, 0.47675, 0.50001, 0.54468, 0.62834, 0.80385, 1.2542", \
+                        "0.47517, 0.48571, 0.50888, 0.55352, 0.63712, 0.81264, 1.2629", \
+                        "0.50799, 0.51856, 0.54166, 0.58621, 0.66977, 0.84526, 1.2956", \
+                        "0.59243, 0.60308, 0.62618, 0.67073, 0.75432, 0.92981, 1.3801", \
+                        "0.76420, 0.77484, 0.79795, 0.84249, 0.92599, 1.1014, 1.5519", \
+                        "1.0748, 1.0854, 1.1086, 1.1534, 1.2374, 1.4132, 1.8634");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.028981, 0.038746, 0.066495, 0.14481, 0.37432, 1.0470, 3.0071", \
-                        "0.029053, 0.038757, 0.066488, 0.14493, 0.37434, 1.0469, 3.0072", \
-                        "0.028992, 0.038765, 0.066465, 0.14489, 0.37453, 1.0469, 3.0072", \
-                        "0.029236, 0.038876, 0.066424, 0.14471, 0.37435, 1.0470, 3.0070", \
-                        "0.032231, 0.041455, 0.068301, 0.14544, 0.37453, 1.0469, 3.0071", \
-                        "0.038764, 0.047382, 0.072698, 0.14776, 0.37546, 1.0469, 3.0072", \
-                        "0.055087, 0.062035, 0.083031, 0.15193, 0.37670, 1.0481, 3.0074");
+                    values ("0.028965, 0.038767, 0.066504, 0.14479, 0.37430, 1.0469, 3.0072", \
+                        "0.029095, 0.038776, 0.066531, 0.14486, 0.37453, 1.0469, 3.0072", \
+                        "0.029004, 0.038749, 0.066528, 0.14484, 0.37441, 1.0469, 3.0072", \
+                        "0.029354, 0.038876, 0.066441, 0.14479, 0.37451, 1.0469, 3.0071", \
+                        "0.032228, 0.041469, 0.068317, 0.14531, 0.37449, 1.0469, 3.0071", \
+                        "0.038778, 0.047414, 0.072675, 0.14761, 0.37542, 1.0468, 3.0070", \
+                        "0.054740, 0.061899, 0.082889, 0.15186, 0.37663, 1.0478, 3.0071");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052578, 0.057643, 0.069951, 0.097593, 0.16371, 0.34667, 0.91290", \
-                        "0.052546, 0.057739, 0.069893, 0.097526, 0.16375, 0.34668, 0.91286", \
-                        "0.052561, 0.057663, 0.069881, 0.097592, 0.16375, 0.34668, 0.91289", \
-                        "0.052426, 0.057725, 0.069830, 0.097600, 0.16369, 0.34667, 0.91291", \
-                        "0.052636, 0.057677, 0.069903, 0.097607, 0.16378, 0.34668, 0.91286", \
-                        "0.052655, 0.057648, 0.069871, 0.097617, 0.16376, 0.34668, 0.91290", \
-                        "0.052972, 0.058154, 0.070422, 0.098258, 0.16458, 0.34720, 0.91287");
+                    values ("0.052835, 0.058137, 0.070514, 0.098209, 0.16449, 0.34732, 0.91310", \
+                        "0.053076, 0.058110, 0.070421, 0.098229, 0.16451, 0.34729, 0.91307", \
+                        "0.052944, 0.058134, 0.070356, 0.098264, 0.16454, 0.34735, 0.91294", \
+                        "0.053082, 0.058142, 0.070350, 0.098269, 0.16453, 0.34736, 0.91309", \
+                        "0.052856, 0.058142, 0.070410, 0.098213, 0.16456, 0.34735, 0.91306", \
+                        "0.052957, 0.058124, 0.070363, 0.098283, 0.16452, 0.34735, 0.91311", \
+                        "0.053437, 0.058657, 0.070922, 0.098889, 0.16540, 0.34781, 0.91300");
                 }
             }
         }

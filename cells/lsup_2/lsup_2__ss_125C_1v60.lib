@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_125C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046413;
-            rise_capacitance : 0.0046441;
-            fall_capacitance : 0.0046384;
+            capacitance : 0.0046241;
+            rise_capacitance : 0.0046245;
+            fall_capacitance : 0.0046236;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_125C_1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.17891;
+            max_capacitance : 0.17890;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_2__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.066076, 0.073429, 0.093112, 0.14470, 0.28441, 0.68530, 1.8509", \
-                        "0.071615, 0.078956, 0.098591, 0.15020, 0.28997, 0.69087, 1.8564", \
-                        "0.084656, 0.091876, 0.11130, 0.16292, 0.30290, 0.70400, 1.8696", \
-                        "0.11324, 0.12041, 0.13967, 0.19111, 0.33140, 0.73274, 1.8985", \
-                        "0.16225, 0.17008, 0.19025, 0.24226, 0.38248, 0.78419, 1.9503", \
-                        "0.24369, 0.25323, 0.27579, 0.32941, 0.47025, 0.87228, 2.0385", \
-                        "0.38726, 0.40081, 0.42983, 0.48776, 0.62861, 1.0306, 2.1973");
+                    values ("0.066510, 0.073880, 0.093558, 0.14516, 0.28488, 0.68571, 1.8513", \
+                        "0.072061, 0.079400, 0.099043, 0.15066, 0.29043, 0.69135, 1.8569", \
+                        "0.085094, 0.092337, 0.11177, 0.16339, 0.30334, 0.70442, 1.8700", \
+                        "0.11378, 0.12097, 0.14023, 0.19167, 0.33188, 0.73332, 1.8990", \
+                        "0.16311, 0.17095, 0.19113, 0.24312, 0.38335, 0.78511, 1.9511", \
+                        "0.24504, 0.25460, 0.27719, 0.33079, 0.47159, 0.87356, 2.0398", \
+                        "0.38922, 0.40285, 0.43187, 0.48980, 0.63063, 1.0326, 2.1993");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.42086, 0.43148, 0.45533, 0.50258, 0.59314, 0.78720, 1.2942", \
-                        "0.42054, 0.43123, 0.45511, 0.50233, 0.59287, 0.78694, 1.2940", \
-                        "0.42775, 0.43840, 0.46220, 0.50938, 0.59990, 0.79396, 1.3009", \
-                        "0.45576, 0.46636, 0.49013, 0.53726, 0.62773, 0.82178, 1.3289", \
-                        "0.52271, 0.53334, 0.55712, 0.60421, 0.69465, 0.88869, 1.3958", \
-                        "0.63653, 0.64715, 0.67092, 0.71799, 0.80837, 1.0024, 1.5096", \
-                        "0.81368, 0.82431, 0.84820, 0.89558, 0.98647, 1.1815, 1.6895");
+                    values ("0.42324, 0.43402, 0.45810, 0.50561, 0.59665, 0.79124, 1.2985", \
+                        "0.42308, 0.43386, 0.45789, 0.50545, 0.59648, 0.79108, 1.2984", \
+                        "0.43038, 0.44110, 0.46509, 0.51256, 0.60357, 0.79817, 1.3054", \
+                        "0.45837, 0.46913, 0.49304, 0.54048, 0.63143, 0.82601, 1.3332", \
+                        "0.52535, 0.53600, 0.55994, 0.60737, 0.69830, 0.89289, 1.4002", \
+                        "0.63904, 0.64972, 0.67362, 0.72101, 0.81188, 1.0065, 1.5138", \
+                        "0.81595, 0.82671, 0.85079, 0.89847, 0.98984, 1.1854, 1.6935");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.026535, 0.034757, 0.058303, 0.12473, 0.31749, 0.88437, 2.5380", \
-                        "0.026502, 0.034762, 0.058262, 0.12484, 0.31748, 0.88442, 2.5383", \
-                        "0.026648, 0.034807, 0.058341, 0.12472, 0.31753, 0.88427, 2.5383", \
-                        "0.027446, 0.035361, 0.058471, 0.12460, 0.31757, 0.88442, 2.5382", \
-                        "0.031732, 0.039276, 0.061636, 0.12581, 0.31761, 0.88446, 2.5383", \
-                        "0.042199, 0.049069, 0.069150, 0.12991, 0.31882, 0.88452, 2.5380", \
-                        "0.065333, 0.071935, 0.087970, 0.13893, 0.32063, 0.88582, 2.5385");
+                    values ("0.026622, 0.034718, 0.058278, 0.12480, 0.31735, 0.88445, 2.5380", \
+                        "0.026616, 0.034762, 0.058268, 0.12470, 0.31742, 0.88429, 2.5383", \
+                        "0.026674, 0.034823, 0.058377, 0.12466, 0.31760, 0.88447, 2.5382", \
+                        "0.027473, 0.035302, 0.058506, 0.12452, 0.31751, 0.88442, 2.5381", \
+                        "0.031817, 0.039363, 0.061674, 0.12579, 0.31762, 0.88441, 2.5381", \
+                        "0.042213, 0.049280, 0.069265, 0.12979, 0.31882, 0.88474, 2.5380", \
+                        "0.065306, 0.071893, 0.087903, 0.13892, 0.32116, 0.88582, 2.5387");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052110, 0.058045, 0.072060, 0.10349, 0.17932, 0.39157, 1.0472", \
-                        "0.052140, 0.058099, 0.072090, 0.10361, 0.17933, 0.39158, 1.0473", \
-                        "0.052163, 0.058052, 0.072143, 0.10359, 0.17934, 0.39158, 1.0473", \
-                        "0.052039, 0.058088, 0.072149, 0.10355, 0.17934, 0.39163, 1.0470", \
-                        "0.052119, 0.058092, 0.072142, 0.10351, 0.17936, 0.39159, 1.0469", \
-                        "0.052091, 0.058045, 0.072172, 0.10359, 0.17939, 0.39155, 1.0471", \
-                        "0.052527, 0.058498, 0.072655, 0.10424, 0.18042, 0.39343, 1.0481");
+                    values ("0.052500, 0.058458, 0.072645, 0.10426, 0.18009, 0.39230, 1.0474", \
+                        "0.052453, 0.058481, 0.072660, 0.10420, 0.18011, 0.39220, 1.0472", \
+                        "0.052501, 0.058389, 0.072643, 0.10428, 0.18011, 0.39222, 1.0474", \
+                        "0.052521, 0.058534, 0.072630, 0.10419, 0.18012, 0.39231, 1.0475", \
+                        "0.052498, 0.058386, 0.072661, 0.10419, 0.18016, 0.39228, 1.0474", \
+                        "0.052450, 0.058544, 0.072626, 0.10433, 0.18018, 0.39219, 1.0472", \
+                        "0.052883, 0.058911, 0.073068, 0.10486, 0.18116, 0.39396, 1.0482");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_2__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024953, 0.026318, 0.030172, 0.040866, 0.071268, 0.15924, 0.41522", \
-                        "0.024872, 0.026233, 0.030060, 0.040774, 0.071166, 0.15918, 0.41514", \
-                        "0.024772, 0.026115, 0.029912, 0.040611, 0.071062, 0.15911, 0.41509", \
-                        "0.024914, 0.026222, 0.029956, 0.040647, 0.071163, 0.15929, 0.41529", \
-                        "0.026314, 0.027584, 0.031249, 0.041875, 0.072406, 0.16064, 0.41672", \
-                        "0.030249, 0.031453, 0.035024, 0.045526, 0.076010, 0.16429, 0.42045", \
-                        "0.039631, 0.040732, 0.044136, 0.054461, 0.084807, 0.17303, 0.42931");
+                    values ("0.024951, 0.026315, 0.030163, 0.040860, 0.071249, 0.15926, 0.41522", \
+                        "0.024870, 0.026231, 0.030058, 0.040764, 0.071160, 0.15918, 0.41514", \
+                        "0.024778, 0.026114, 0.029910, 0.040610, 0.071070, 0.15911, 0.41509", \
+                        "0.024916, 0.026222, 0.029957, 0.040651, 0.071163, 0.15930, 0.41530", \
+                        "0.026332, 0.027592, 0.031259, 0.041885, 0.072415, 0.16065, 0.41673", \
+                        "0.030273, 0.031475, 0.035047, 0.045550, 0.076032, 0.16431, 0.42047", \
+                        "0.039662, 0.040764, 0.044170, 0.054495, 0.084842, 0.17306, 0.42934");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.040390, 0.039202, 0.035744, 0.025710, -0.0039831, -0.091593, -0.34738", \
-                        "0.039572, 0.038369, 0.034909, 0.024877, -0.0048291, -0.092438, -0.34826", \
-                        "0.038644, 0.037428, 0.033971, 0.023920, -0.0057942, -0.093406, -0.34919", \
-                        "0.037889, 0.036687, 0.033221, 0.023159, -0.0065673, -0.094188, -0.34999", \
-                        "0.037754, 0.036544, 0.033072, 0.023012, -0.0067211, -0.094320, -0.35016", \
-                        "0.038314, 0.037100, 0.033637, 0.023562, -0.0061905, -0.093806, -0.34964", \
-                        "0.039998, 0.038783, 0.035308, 0.025237, -0.0045158, -0.092131, -0.34794");
+                    values ("0.040696, 0.039482, 0.036024, 0.025980, -0.0037100, -0.091314, -0.34711", \
+                        "0.039868, 0.038665, 0.035207, 0.025170, -0.0045443, -0.092146, -0.34798", \
+                        "0.038946, 0.037736, 0.034275, 0.024218, -0.0054918, -0.093107, -0.34889", \
+                        "0.038198, 0.036995, 0.033527, 0.023461, -0.0062638, -0.093883, -0.34970", \
+                        "0.038066, 0.036855, 0.033384, 0.023323, -0.0064179, -0.094016, -0.34985", \
+                        "0.038629, 0.037414, 0.033950, 0.023870, -0.0058828, -0.093496, -0.34931", \
+                        "0.040312, 0.039095, 0.035618, 0.025545, -0.0042100, -0.091822, -0.34763");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_2__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.066076, 0.073429, 0.093112, 0.14470, 0.28441, 0.68530, 1.8509", \
-                        "0.071615, 0.078956, 0.098591, 0.15020, 0.28997, 0.69087, 1.8564", \
-                        "0.084656, 0.091876, 0.11130, 0.16292, 0.30290, 0.70400, 1.8696", \
-                        "0.11324, 0.12041, 0.13967, 0.19111, 0.33140, 0.73274, 1.8985", \
-                        "0.16225, 0.17008, 0.19025, 0.24226, 0.38248, 0.78419, 1.9503", \
-                        "0.24369, 0.25323, 0.27579, 0.32941, 0.47025, 0.87228, 2.0385", \
-                        "0.38726, 0.40081, 0.42983, 0.48776, 0.62861, 1.0306, 2.1973");
+                    values ("0.066510, 0.073880, 0.093558, 0.14516, 0.28488, 0.68571, 1.8513", \
+                        "0.072061, 0.079400, 0.099043, 0.15066, 0.29043, 0.69135, 1.8569", \
+                        "0.085094, 0.092337, 0.11177, 0.16339, 0.30334, 0.70442, 1.8700", \
+                        "0.11378, 0.12097, 0.14023, 0.19167, 0.33188, 0.73332, 1.8990", \
+                        "0.16311, 0.17095, 0.19113, 0.24312, 0.38335, 0.78511, 1.9511", \
+                        "0.24504, 0.25460, 0.27719, 0.33079, 0.47159, 0.87356, 2.0398", \
+                        "0.38922, 0.40285, 0.43187, 0.48980, 0.63063, 1.0326, 2.1993");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.42086, 0.43148, 0.45533, 0.50258, 0.59314, 0.78720, 1.2942", \
-                        "0.42054, 0.43123, 0.45511, 0.50233, 0.59287, 0.78694, 1.2940", \
-                        "0.42775, 0.43840, 0.46220, 0.50938, 0.59990, 0.79396, 1.3009", \
-                        "0.45576, 0.46636, 0.49013, 0.53726, 0.62773, 0.82178, 1.3289", \
-                        "0.52271, 0.53334, 0.55712, 0.60421, 0.69465, 0.88869, 1.3958", \
-                        "0.63653, 0.64715, 0.67092, 0.71799, 0.80837, 1.0024, 1.5096", \
-                        "0.81368, 0.82431, 0.84820, 0.89558, 0.98647, 1.1815, 1.6895");
+                    values ("0.42324, 0.43402, 0.45810, 0.50561, 0.59665, 0.79124, 1.2985", \
+                        "0.42308, 0.43386, 0.45789, 0.50545, 0.59648, 0.79108, 1.2984", \
+                        "0.43038, 0.44110, 0.46509, 0.51256, 0.60357, 0.79817, 1.3054", \
+                        "0.45837, 0.46913, 0.49304, 0.54048, 0.63143, 0.82601, 1.3332", \
+                        "0.52535, 0.53600, 0.55994, 0.60737, 0.69830, 0.89289, 1.4002", \
+                        "0.63904, 0.64972, 0.67362, 0.72101, 0.81188, 1.0065, 1.5138", \
+                        "0.81595, 0.82671, 0.85079, 0.89847, 0.98984, 1.1854, 1.6935");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.026535, 0.034757, 0.058303, 0.12473, 0.31749, 0.88437, 2.5380", \
-                        "0.026502, 0.034762, 0.058262, 0.12484, 0.31748, 0.88442, 2.5383", \
-                        "0.026648, 0.034807, 0.058341, 0.12472, 0.31753, 0.88427, 2.5383", \
-                        "0.027446, 0.035361, 0.058471, 0.12460, 0.31757, 0.88442, 2.5382", \
-                        "0.031732, 0.039276, 0.061636, 0.12581, 0.31761, 0.88446, 2.5383", \
-                        "0.042199, 0.049069, 0.069150, 0.12991, 0.31882, 0.88452, 2.5380", \
-                        "0.065333, 0.071935, 0.087970, 0.13893, 0.32063, 0.88582, 2.5385");
+                    values ("0.026622, 0.034718, 0.058278, 0.12480, 0.31735, 0.88445, 2.5380", \
+                        "0.026616, 0.034762, 0.058268, 0.12470, 0.31742, 0.88429, 2.5383", \
+                        "0.026674, 0.034823, 0.058377, 0.12466, 0.31760, 0.88447, 2.5382", \
+                        "0.027473, 0.035302, 0.058506, 0.12452, 0.31751, 0.88442, 2.5381", \
+                        "0.031817, 0.039363, 0.061674, 0.12579, 0.31762, 0.88441, 2.5381", \
+                        "0.042213, 0.049280, 0.069265, 0.12979, 0.31882, 0.88474, 2.5380", \
+                        "0.065306, 0.071893, 0.087903, 0.13892, 0.32116, 0.88582, 2.5387");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052110, 0.058045, 0.072060, 0.10349, 0.17932, 0.39157, 1.0472", \
-                        "0.052140, 0.058099, 0.072090, 0.10361, 0.17933, 0.39158, 1.0473", \
-                        "0.052163, 0.058052, 0.072143, 0.10359, 0.17934, 0.39158, 1.0473", \
-                        "0.052039, 0.058088, 0.072149, 0.10355, 0.17934, 0.39163, 1.0470", \
-                        "0.052119, 0.058092, 0.072142, 0.10351, 0.17936, 0.39159, 1.0469", \
-                        "0.052091, 0.058045, 0.072172, 0.10359, 0.17939, 0.39155, 1.0471", \
-                        "0.052527, 0.058498, 0.072655, 0.10424, 0.18042, 0.39343, 1.0481");
+                    values ("0.052500, 0.058458, 0.072645, 0.10426, 0.18009, 0.39230, 1.0474", \
+                        "0.052453, 0.058481, 0.072660, 0.10420, 0.18011, 0.39220, 1.0472", \
+                        "0.052501, 0.058389, 0.072643, 0.10428, 0.18011, 0.39222, 1.0474", \
+                        "0.052521, 0.058534, 0.072630, 0.10419, 0.18012, 0.39231, 1.0475", \
+                        "0.052498, 0.058386, 0.072661, 0.10419, 0.18016, 0.39228, 1.0474", \
+                        "0.052450, 0.058544, 0.072626, 0.10433, 0.18018, 0.39219, 1.0472", \
+                        "0.052883, 0.058911, 0.073068, 0.10486, 0.18116, 0.39396, 1.0482");
                 }
             }
         }

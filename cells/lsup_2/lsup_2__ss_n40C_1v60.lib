@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044480;
-            rise_capacitance : 0.0044514;
-            fall_capacitance : 0.0044447;
+            capacitance : 0.0044262;
+            rise_capacitance : 0.0044310;
+            fall_capacitance : 0.0044214;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_n40C_1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12775;
+            max_capacitance : 0.12773;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_2__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.070665, 0.080506, 0.10741, 0.17936, 0.38136, 0.96475, 2.6620", \
-                        "0.076755, 0.086578, 0.11332, 0.18529, 0.38740, 0.97086, 2.6682", \
-                        "0.090748, 0.10042, 0.12692, 0.19882, 0.40132, 0.98507, 2.6825", \
-                        "0.12211, 0.13160, 0.15788, 0.22963, 0.43238, 1.0166, 2.7142", \
-                        "0.17980, 0.18957, 0.21610, 0.28772, 0.49047, 1.0751, 2.7731", \
-                        "0.28616, 0.29650, 0.32375, 0.39573, 0.59869, 1.1833, 2.8818", \
-                        "0.49701, 0.50874, 0.53759, 0.61003, 0.81256, 1.3976, 3.0962");
+                    values ("0.071072, 0.080907, 0.10780, 0.17972, 0.38174, 0.96513, 2.6625", \
+                        "0.077174, 0.086934, 0.11371, 0.18564, 0.38779, 0.97127, 2.6686", \
+                        "0.091164, 0.10082, 0.12732, 0.19922, 0.40171, 0.98547, 2.6829", \
+                        "0.12261, 0.13212, 0.15840, 0.23012, 0.43286, 1.0171, 2.7147", \
+                        "0.18064, 0.19037, 0.21692, 0.28851, 0.49124, 1.0759, 2.7739", \
+                        "0.28748, 0.29782, 0.32506, 0.39701, 0.59991, 1.1846, 2.8831", \
+                        "0.49887, 0.51060, 0.53943, 0.61184, 0.81439, 1.3993, 3.0980");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.50098, 0.51093, 0.53276, 0.57476, 0.65263, 0.81354, 1.2219", \
-                        "0.50087, 0.51084, 0.53267, 0.57463, 0.65253, 0.81338, 1.2218", \
-                        "0.51130, 0.52123, 0.54294, 0.58485, 0.66268, 0.82353, 1.2319", \
-                        "0.54765, 0.55754, 0.57928, 0.62112, 0.69889, 0.85973, 1.2680", \
-                        "0.64095, 0.65091, 0.67261, 0.71441, 0.79214, 0.95305, 1.3614", \
-                        "0.85211, 0.86203, 0.88372, 0.92553, 1.0032, 1.1640, 1.5724", \
-                        "1.2674, 1.2774, 1.2992, 1.3410, 1.4187, 1.5794, 1.9876");
+                    values ("0.50424, 0.51432, 0.53629, 0.57859, 0.65697, 0.81843, 1.2269", \
+                        "0.50423, 0.51425, 0.53630, 0.57856, 0.65696, 0.81834, 1.2270", \
+                        "0.51462, 0.52470, 0.54659, 0.58882, 0.66714, 0.82853, 1.2372", \
+                        "0.55107, 0.56101, 0.58295, 0.62511, 0.70337, 0.86476, 1.2734", \
+                        "0.64433, 0.65439, 0.67628, 0.71844, 0.79667, 0.95809, 1.3666", \
+                        "0.85545, 0.86546, 0.88736, 0.92948, 1.0077, 1.1690, 1.5776", \
+                        "1.2706, 1.2807, 1.3026, 1.3448, 1.4230, 1.5843, 1.9928");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032698, 0.044093, 0.076334, 0.16861, 0.43982, 1.2322, 3.5411", \
-                        "0.032705, 0.044057, 0.076389, 0.16861, 0.43984, 1.2322, 3.5410", \
-                        "0.032676, 0.044071, 0.076338, 0.16867, 0.43988, 1.2322, 3.5410", \
-                        "0.032736, 0.044049, 0.076253, 0.16857, 0.43990, 1.2322, 3.5410", \
-                        "0.034752, 0.045850, 0.077496, 0.16892, 0.43988, 1.2321, 3.5410", \
-                        "0.039157, 0.049683, 0.080312, 0.17060, 0.44065, 1.2322, 3.5409", \
-                        "0.049608, 0.058957, 0.086265, 0.17286, 0.44160, 1.2328, 3.5410");
+                    values ("0.032701, 0.044097, 0.076329, 0.16865, 0.43984, 1.2322, 3.5409", \
+                        "0.032718, 0.044114, 0.076393, 0.16867, 0.43984, 1.2322, 3.5409", \
+                        "0.032646, 0.044060, 0.076317, 0.16864, 0.43988, 1.2322, 3.5410", \
+                        "0.032685, 0.044043, 0.076222, 0.16852, 0.43989, 1.2322, 3.5410", \
+                        "0.034757, 0.045845, 0.077470, 0.16889, 0.43986, 1.2321, 3.5410", \
+                        "0.039136, 0.049635, 0.080250, 0.17055, 0.44060, 1.2323, 3.5410", \
+                        "0.049400, 0.058870, 0.086189, 0.17269, 0.44169, 1.2331, 3.5411");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.051553, 0.056281, 0.067890, 0.093721, 0.15323, 0.31533, 0.81883", \
-                        "0.051598, 0.056232, 0.067880, 0.093745, 0.15329, 0.31539, 0.81884", \
-                        "0.051558, 0.056377, 0.067953, 0.093787, 0.15328, 0.31539, 0.81891", \
-                        "0.051614, 0.056331, 0.067946, 0.093794, 0.15336, 0.31539, 0.81889", \
-                        "0.051547, 0.056384, 0.067963, 0.093752, 0.15337, 0.31540, 0.81891", \
-                        "0.051547, 0.056259, 0.067972, 0.093813, 0.15338, 0.31539, 0.81885", \
-                        "0.051889, 0.056480, 0.068150, 0.093873, 0.15336, 0.31535, 0.81890");
+                    values ("0.051961, 0.056786, 0.068487, 0.094369, 0.15402, 0.31601, 0.81909", \
+                        "0.052001, 0.056735, 0.068461, 0.094400, 0.15406, 0.31602, 0.81904", \
+                        "0.051962, 0.056748, 0.068430, 0.094431, 0.15412, 0.31601, 0.81905", \
+                        "0.052001, 0.056706, 0.068478, 0.094447, 0.15411, 0.31609, 0.81912", \
+                        "0.051886, 0.056717, 0.068403, 0.094457, 0.15411, 0.31609, 0.81911", \
+                        "0.051946, 0.056710, 0.068483, 0.094468, 0.15417, 0.31609, 0.81911", \
+                        "0.052231, 0.056868, 0.068617, 0.094518, 0.15415, 0.31605, 0.81904");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_2__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.023582, 0.024927, 0.028721, 0.039375, 0.069738, 0.15772, 0.41364", \
-                        "0.023540, 0.024876, 0.028650, 0.039307, 0.069690, 0.15768, 0.41360", \
-                        "0.023386, 0.024695, 0.028438, 0.039099, 0.069536, 0.15756, 0.41351", \
-                        "0.023448, 0.024746, 0.028456, 0.039093, 0.069578, 0.15769, 0.41367", \
-                        "0.024508, 0.025787, 0.029465, 0.040050, 0.070541, 0.15872, 0.41477", \
-                        "0.027541, 0.028792, 0.032424, 0.042957, 0.073405, 0.16164, 0.41776", \
-                        "0.035120, 0.036317, 0.039883, 0.050352, 0.080735, 0.16894, 0.42517");
+                    values ("0.023580, 0.024923, 0.028716, 0.039374, 0.069740, 0.15772, 0.41364", \
+                        "0.023538, 0.024872, 0.028647, 0.039306, 0.069689, 0.15768, 0.41360", \
+                        "0.023387, 0.024693, 0.028438, 0.039098, 0.069529, 0.15759, 0.41351", \
+                        "0.023451, 0.024753, 0.028463, 0.039098, 0.069590, 0.15770, 0.41367", \
+                        "0.024526, 0.025801, 0.029478, 0.040065, 0.070555, 0.15874, 0.41478", \
+                        "0.027570, 0.028818, 0.032454, 0.042987, 0.073432, 0.16166, 0.41780", \
+                        "0.035147, 0.036345, 0.039913, 0.050381, 0.080762, 0.16897, 0.42520");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.037445, 0.036316, 0.032953, 0.022930, -0.0068903, -0.094594, -0.35052", \
-                        "0.036591, 0.035459, 0.032099, 0.022068, -0.0077473, -0.095477, -0.35139", \
-                        "0.035764, 0.034633, 0.031252, 0.021217, -0.0086059, -0.096365, -0.35230", \
-                        "0.035166, 0.034020, 0.030641, 0.020609, -0.0092398, -0.096974, -0.35283", \
-                        "0.034710, 0.033572, 0.030186, 0.020148, -0.0096993, -0.097426, -0.35330", \
-                        "0.034867, 0.033724, 0.030342, 0.020298, -0.0095619, -0.097287, -0.35319", \
-                        "0.035629, 0.034490, 0.031110, 0.021057, -0.0088041, -0.096537, -0.35242");
+                    values ("0.037708, 0.036577, 0.033210, 0.023183, -0.0066396, -0.094356, -0.35026", \
+                        "0.036862, 0.035728, 0.032367, 0.022334, -0.0074811, -0.095214, -0.35112", \
+                        "0.036042, 0.034916, 0.031527, 0.021492, -0.0083535, -0.096074, -0.35201", \
+                        "0.035449, 0.034300, 0.030924, 0.020882, -0.0089628, -0.096695, -0.35259", \
+                        "0.034996, 0.033854, 0.030475, 0.020421, -0.0094222, -0.097148, -0.35308", \
+                        "0.035152, 0.034008, 0.030627, 0.020577, -0.0092785, -0.097002, -0.35291", \
+                        "0.035919, 0.034779, 0.031398, 0.021344, -0.0085174, -0.096244, -0.35213");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_2__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.070665, 0.080506, 0.10741, 0.17936, 0.38136, 0.96475, 2.6620", \
-                        "0.076755, 0.086578, 0.11332, 0.18529, 0.38740, 0.97086, 2.6682", \
-                        "0.090748, 0.10042, 0.12692, 0.19882, 0.40132, 0.98507, 2.6825", \
-                        "0.12211, 0.13160, 0.15788, 0.22963, 0.43238, 1.0166, 2.7142", \
-                        "0.17980, 0.18957, 0.21610, 0.28772, 0.49047, 1.0751, 2.7731", \
-                        "0.28616, 0.29650, 0.32375, 0.39573, 0.59869, 1.1833, 2.8818", \
-                        "0.49701, 0.50874, 0.53759, 0.61003, 0.81256, 1.3976, 3.0962");
+                    values ("0.071072, 0.080907, 0.10780, 0.17972, 0.38174, 0.96513, 2.6625", \
+                        "0.077174, 0.086934, 0.11371, 0.18564, 0.38779, 0.97127, 2.6686", \
+                        "0.091164, 0.10082, 0.12732, 0.19922, 0.40171, 0.98547, 2.6829", \
+                        "0.12261, 0.13212, 0.15840, 0.23012, 0.43286, 1.0171, 2.7147", \
+                        "0.18064, 0.19037, 0.21692, 0.28851, 0.49124, 1.0759, 2.7739", \
+                        "0.28748, 0.29782, 0.32506, 0.39701, 0.59991, 1.1846, 2.8831", \
+                        "0.49887, 0.51060, 0.53943, 0.61184, 0.81439, 1.3993, 3.0980");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.50098, 0.51093, 0.53276, 0.57476, 0.65263, 0.81354, 1.2219", \
-                        "0.50087, 0.51084, 0.53267, 0.57463, 0.65253, 0.81338, 1.2218", \
-                        "0.51130, 0.52123, 0.54294, 0.58485, 0.66268, 0.82353, 1.2319", \
-                        "0.54765, 0.55754, 0.57928, 0.62112, 0.69889, 0.85973, 1.2680", \
-                        "0.64095, 0.65091, 0.67261, 0.71441, 0.79214, 0.95305, 1.3614", \
-                        "0.85211, 0.86203, 0.88372, 0.92553, 1.0032, 1.1640, 1.5724", \
-                        "1.2674, 1.2774, 1.2992, 1.3410, 1.4187, 1.5794, 1.9876");
+                    values ("0.50424, 0.51432, 0.53629, 0.57859, 0.65697, 0.81843, 1.2269", \
+                        "0.50423, 0.51425, 0.53630, 0.57856, 0.65696, 0.81834, 1.2270", \
+                        "0.51462, 0.52470, 0.54659, 0.58882, 0.66714, 0.82853, 1.2372", \
+                        "0.55107, 0.56101, 0.58295, 0.62511, 0.70337, 0.86476, 1.2734", \
+                        "0.64433, 0.65439, 0.67628, 0.71844, 0.79667, 0.95809, 1.3666", \
+                        "0.85545, 0.86546, 0.88736, 0.92948, 1.0077, 1.1690, 1.5776", \
+                        "1.2706, 1.2807, 1.3026, 1.3448, 1.4230, 1.5843, 1.9928");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032698, 0.044093, 0.076334, 0.16861, 0.43982, 1.2322, 3.5411", \
-                        "0.032705, 0.044057, 0.076389, 0.16861, 0.43984, 1.2322, 3.5410", \
-                        "0.032676, 0.044071, 0.076338, 0.16867, 0.43988, 1.2322, 3.5410", \
-                        "0.032736, 0.044049, 0.076253, 0.16857, 0.43990, 1.2322, 3.5410", \
-                        "0.034752, 0.045850, 0.077496, 0.16892, 0.43988, 1.2321, 3.5410", \
-                        "0.039157, 0.049683, 0.080312, 0.17060, 0.44065, 1.2322, 3.5409", \
-                        "0.049608, 0.058957, 0.086265, 0.17286, 0.44160, 1.2328, 3.5410");
+                    values ("0.032701, 0.044097, 0.076329, 0.16865, 0.43984, 1.2322, 3.5409", \
+                        "0.032718, 0.044114, 0.076393, 0.16867, 0.43984, 1.2322, 3.5409", \
+                        "0.032646, 0.044060, 0.076317, 0.16864, 0.43988, 1.2322, 3.5410", \
+                        "0.032685, 0.044043, 0.076222, 0.16852, 0.43989, 1.2322, 3.5410", \
+                        "0.034757, 0.045845, 0.077470, 0.16889, 0.43986, 1.2321, 3.5410", \
+                        "0.039136, 0.049635, 0.080250, 0.17055, 0.44060, 1.2323, 3.5410", \
+                        "0.049400, 0.058870, 0.086189, 0.17269, 0.44169, 1.2331, 3.5411");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.051553, 0.056281, 0.067890, 0.093721, 0.15323, 0.31533, 0.81883", \
-                        "0.051598, 0.056232, 0.067880, 0.093745, 0.15329, 0.31539, 0.81884", \
-                        "0.051558, 0.056377, 0.067953, 0.093787, 0.15328, 0.31539, 0.81891", \
-                        "0.051614, 0.056331, 0.067946, 0.093794, 0.15336, 0.31539, 0.81889", \
-                        "0.051547, 0.056384, 0.067963, 0.093752, 0.15337, 0.31540, 0.81891", \
-                        "0.051547, 0.056259, 0.067972, 0.093813, 0.15338, 0.31539, 0.81885", \
-                        "0.051889, 0.056480, 0.068150, 0.093873, 0.15336, 0.31535, 0.81890");
+                    values ("0.051961, 0.056786, 0.068487, 0.094369, 0.15402, 0.31601, 0.81909", \
+                        "0.052001, 0.056735, 0.068461, 0.094400, 0.15406, 0.31602, 0.81904", \
+                        "0.051962, 0.056748, 0.068430, 0.094431, 0.15412, 0.31601, 0.81905", \
+                        "0.052001, 0.056706, 0.068478, 0.094447, 0.15411, 0.31609, 0.81912", \
+                        "0.051886, 0.056717, 0.068403, 0.094457, 0.15411, 0.31609, 0.81911", \
+                        "0.051946, 0.056710, 0.068483, 0.094468, 0.15417, 0.31609, 0.81911", \
+                        "0.052231, 0.056868, 0.068617, 0.094518, 0.15415, 0.31605, 0.81904");
                 }
             }
         }

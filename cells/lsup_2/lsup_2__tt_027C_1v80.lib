@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_027C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047402;
-            rise_capacitance : 0.0047406;
-            fall_capacitance : 0.0047399;
+            capacitance : 0.0047198;
+            rise_capacitance : 0.0047199;
+            fall_capacitance : 0.0047197;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.043748, 0.048995, 0.063216, 0.10106, 0.20496, 0.50396, 1.3731", \
-                        "0.048849, 0.054047, 0.068167, 0.10599, 0.20999, 0.50907, 1.3783", \
-                        "0.060580, 0.065688, 0.079617, 0.11735, 0.22160, 0.52080, 1.3902", \
-                        "0.081333, 0.086582, 0.10063, 0.13824, 0.24255, 0.54201, 1.4116", \
-                        "0.11263, 0.11848, 0.13320, 0.17115, 0.27556, 0.57525, 1.4450", \
-                        "0.15945, 0.16726, 0.18453, 0.22344, 0.32748, 0.62744, 1.4973", \
-                        "0.23578, 0.24658, 0.26953, 0.31183, 0.41512, 0.71436, 1.5847");
+                    values ("0.044014, 0.049266, 0.063484, 0.10133, 0.20522, 0.50423, 1.3734", \
+                        "0.049122, 0.054327, 0.068451, 0.10628, 0.21026, 0.50935, 1.3786", \
+                        "0.060887, 0.065982, 0.079925, 0.11765, 0.22189, 0.52109, 1.3905", \
+                        "0.081786, 0.087037, 0.10109, 0.13868, 0.24299, 0.54245, 1.4121", \
+                        "0.11332, 0.11919, 0.13392, 0.17187, 0.27625, 0.57588, 1.4456", \
+                        "0.16053, 0.16836, 0.18562, 0.22455, 0.32858, 0.62852, 1.4984", \
+                        "0.23712, 0.24799, 0.27101, 0.31334, 0.41662, 0.71588, 1.5862");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.25931, 0.26621, 0.28167, 0.31219, 0.37034, 0.49479, 0.81972", \
-                        "0.26026, 0.26713, 0.28257, 0.31306, 0.37120, 0.49565, 0.82067", \
-                        "0.27010, 0.27696, 0.29234, 0.32277, 0.38087, 0.50533, 0.83031", \
-                        "0.29956, 0.30641, 0.32181, 0.35224, 0.41029, 0.53476, 0.85976", \
-                        "0.35733, 0.36417, 0.37956, 0.40997, 0.46803, 0.59248, 0.91748", \
-                        "0.45208, 0.45900, 0.47450, 0.50511, 0.56357, 0.68826, 1.0133", \
-                        "0.61100, 0.61793, 0.63335, 0.66387, 0.72212, 0.84701, 1.1731");
+                    values ("0.26078, 0.26776, 0.28333, 0.31406, 0.37251, 0.49732, 0.82238", \
+                        "0.26182, 0.26873, 0.28427, 0.31497, 0.37343, 0.49823, 0.82336", \
+                        "0.27164, 0.27858, 0.29406, 0.32471, 0.38312, 0.50792, 0.83307", \
+                        "0.30114, 0.30804, 0.32352, 0.35416, 0.41253, 0.53735, 0.86247", \
+                        "0.35883, 0.36572, 0.38122, 0.41182, 0.47021, 0.59501, 0.92010", \
+                        "0.45353, 0.46047, 0.47608, 0.50691, 0.56567, 0.69068, 1.0158", \
+                        "0.61231, 0.61927, 0.63482, 0.66555, 0.72412, 0.84934, 1.1756");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.017886, 0.023900, 0.041472, 0.091297, 0.23644, 0.66194, 1.9016", \
-                        "0.017899, 0.023993, 0.041485, 0.091284, 0.23653, 0.66184, 1.9014", \
-                        "0.018012, 0.024037, 0.041458, 0.091265, 0.23663, 0.66178, 1.9013", \
-                        "0.019747, 0.025467, 0.042330, 0.091489, 0.23665, 0.66194, 1.9015", \
-                        "0.024147, 0.029359, 0.044952, 0.092796, 0.23704, 0.66199, 1.9016", \
-                        "0.034881, 0.039546, 0.052604, 0.095544, 0.23765, 0.66215, 1.9015", \
-                        "0.052882, 0.057771, 0.068762, 0.10285, 0.23838, 0.66268, 1.9022");
+                    values ("0.017958, 0.023947, 0.041518, 0.091293, 0.23653, 0.66194, 1.9017", \
+                        "0.017932, 0.024000, 0.041518, 0.091312, 0.23657, 0.66190, 1.9017", \
+                        "0.018078, 0.024078, 0.041501, 0.091196, 0.23663, 0.66178, 1.9016", \
+                        "0.019783, 0.025464, 0.042317, 0.091426, 0.23662, 0.66194, 1.9017", \
+                        "0.024173, 0.029377, 0.045029, 0.092746, 0.23688, 0.66186, 1.9014", \
+                        "0.034941, 0.039556, 0.052663, 0.095540, 0.23751, 0.66212, 1.9013", \
+                        "0.052552, 0.057970, 0.068826, 0.10283, 0.23825, 0.66274, 1.9021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033002, 0.037045, 0.046292, 0.066293, 0.11390, 0.24704, 0.65890", \
-                        "0.033020, 0.037048, 0.046289, 0.066368, 0.11390, 0.24705, 0.65900", \
-                        "0.033007, 0.037059, 0.046243, 0.066316, 0.11390, 0.24705, 0.65896", \
-                        "0.033053, 0.037028, 0.046305, 0.066355, 0.11392, 0.24705, 0.65897", \
-                        "0.033018, 0.037049, 0.046247, 0.066323, 0.11393, 0.24707, 0.65897", \
-                        "0.033372, 0.037403, 0.046737, 0.066943, 0.11457, 0.24733, 0.65893", \
-                        "0.033209, 0.037246, 0.046503, 0.066659, 0.11438, 0.24788, 0.66029");
+                    values ("0.033275, 0.037301, 0.046627, 0.066746, 0.11440, 0.24747, 0.65902", \
+                        "0.033255, 0.037309, 0.046609, 0.066744, 0.11441, 0.24748, 0.65908", \
+                        "0.033259, 0.037281, 0.046602, 0.066778, 0.11442, 0.24748, 0.65911", \
+                        "0.033243, 0.037313, 0.046621, 0.066779, 0.11449, 0.24748, 0.65909", \
+                        "0.033240, 0.037302, 0.046578, 0.066773, 0.11444, 0.24748, 0.65905", \
+                        "0.033561, 0.037617, 0.047044, 0.067350, 0.11510, 0.24773, 0.65908", \
+                        "0.033451, 0.037489, 0.046820, 0.067080, 0.11488, 0.24829, 0.66043");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_2__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.030061, 0.031800, 0.036693, 0.050324, 0.088859, 0.20027, 0.52424", \
-                        "0.030008, 0.031730, 0.036580, 0.050198, 0.088772, 0.20021, 0.52420", \
-                        "0.029988, 0.031652, 0.036445, 0.050036, 0.088706, 0.20025, 0.52429", \
-                        "0.030857, 0.032490, 0.037191, 0.050718, 0.089431, 0.20108, 0.52517", \
-                        "0.033726, 0.035289, 0.039887, 0.053285, 0.091961, 0.20371, 0.52792", \
-                        "0.040697, 0.042164, 0.046608, 0.059835, 0.098382, 0.21012, 0.53445", \
-                        "0.056694, 0.058021, 0.062224, 0.075144, 0.11342, 0.22500, 0.54944");
+                    values ("0.030057, 0.031793, 0.036683, 0.050316, 0.088849, 0.20027, 0.52424", \
+                        "0.030003, 0.031724, 0.036572, 0.050189, 0.088768, 0.20021, 0.52419", \
+                        "0.029976, 0.031650, 0.036435, 0.050028, 0.088692, 0.20025, 0.52425", \
+                        "0.030863, 0.032493, 0.037197, 0.050725, 0.089446, 0.20109, 0.52518", \
+                        "0.033746, 0.035312, 0.039905, 0.053307, 0.091980, 0.20373, 0.52792", \
+                        "0.040727, 0.042200, 0.046641, 0.059869, 0.098415, 0.21015, 0.53449", \
+                        "0.056730, 0.058055, 0.062267, 0.075185, 0.11346, 0.22504, 0.54948");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.050444, 0.048916, 0.044562, 0.031899, -0.0057108, -0.11661, -0.44045", \
-                        "0.049220, 0.047694, 0.043322, 0.030641, -0.0069802, -0.11790, -0.44171", \
-                        "0.048176, 0.046640, 0.042262, 0.029567, -0.0080697, -0.11899, -0.44279", \
-                        "0.047632, 0.046088, 0.041716, 0.029013, -0.0086292, -0.11955, -0.44336", \
-                        "0.048003, 0.046467, 0.042094, 0.029381, -0.0082783, -0.11919, -0.44298", \
-                        "0.049323, 0.047782, 0.043397, 0.030677, -0.0069854, -0.11790, -0.44166", \
-                        "0.052458, 0.050922, 0.046543, 0.033821, -0.0038608, -0.11478, -0.43854");
+                    values ("0.050830, 0.049298, 0.044938, 0.032262, -0.0053406, -0.11625, -0.44008", \
+                        "0.049615, 0.048078, 0.043709, 0.031024, -0.0066013, -0.11751, -0.44127", \
+                        "0.048575, 0.047038, 0.042662, 0.029956, -0.0076818, -0.11860, -0.44240", \
+                        "0.048032, 0.046492, 0.042113, 0.029404, -0.0082378, -0.11916, -0.44296", \
+                        "0.048407, 0.046868, 0.042491, 0.029777, -0.0078850, -0.11880, -0.44258", \
+                        "0.049728, 0.048186, 0.043797, 0.031072, -0.0065894, -0.11751, -0.44125", \
+                        "0.052855, 0.051318, 0.046934, 0.034208, -0.0034743, -0.11439, -0.43815");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.043748, 0.048995, 0.063216, 0.10106, 0.20496, 0.50396, 1.3731", \
-                        "0.048849, 0.054047, 0.068167, 0.10599, 0.20999, 0.50907, 1.3783", \
-                        "0.060580, 0.065688, 0.079617, 0.11735, 0.22160, 0.52080, 1.3902", \
-                        "0.081333, 0.086582, 0.10063, 0.13824, 0.24255, 0.54201, 1.4116", \
-                        "0.11263, 0.11848, 0.13320, 0.17115, 0.27556, 0.57525, 1.4450", \
-                        "0.15945, 0.16726, 0.18453, 0.22344, 0.32748, 0.62744, 1.4973", \
-                        "0.23578, 0.24658, 0.26953, 0.31183, 0.41512, 0.71436, 1.5847");
+                    values ("0.044014, 0.049266, 0.063484, 0.10133, 0.20522, 0.50423, 1.3734", \
+                        "0.049122, 0.054327, 0.068451, 0.10628, 0.21026, 0.50935, 1.3786", \
+                        "0.060887, 0.065982, 0.079925, 0.11765, 0.22189, 0.52109, 1.3905", \
+                        "0.081786, 0.087037, 0.10109, 0.13868, 0.24299, 0.54245, 1.4121", \
+                        "0.11332, 0.11919, 0.13392, 0.17187, 0.27625, 0.57588, 1.4456", \
+                        "0.16053, 0.16836, 0.18562, 0.22455, 0.32858, 0.62852, 1.4984", \
+                        "0.23712, 0.24799, 0.27101, 0.31334, 0.41662, 0.71588, 1.5862");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.25931, 0.26621, 0.28167, 0.31219, 0.37034, 0.49479, 0.81972", \
-                        "0.26026, 0.26713, 0.28257, 0.31306, 0.37120, 0.49565, 0.82067", \
-                        "0.27010, 0.27696, 0.29234, 0.32277, 0.38087, 0.50533, 0.83031", \
-                        "0.29956, 0.30641, 0.32181, 0.35224, 0.41029, 0.53476, 0.85976", \
-                        "0.35733, 0.36417, 0.37956, 0.40997, 0.46803, 0.59248, 0.91748", \
-                        "0.45208, 0.45900, 0.47450, 0.50511, 0.56357, 0.68826, 1.0133", \
-                        "0.61100, 0.61793, 0.63335, 0.66387, 0.72212, 0.84701, 1.1731");
+                    values ("0.26078, 0.26776, 0.28333, 0.31406, 0.37251, 0.49732, 0.82238", \
+                        "0.26182, 0.26873, 0.28427, 0.31497, 0.37343, 0.49823, 0.82336", \
+                        "0.27164, 0.27858, 0.29406, 0.32471, 0.38312, 0.50792, 0.83307", \
+                        "0.30114, 0.30804, 0.32352, 0.35416, 0.41253, 0.53735, 0.86247", \
+                        "0.35883, 0.36572, 0.38122, 0.41182, 0.47021, 0.59501, 0.92010", \
+                        "0.45353, 0.46047, 0.47608, 0.50691, 0.56567, 0.69068, 1.0158", \
+                        "0.61231, 0.61927, 0.63482, 0.66555, 0.72412, 0.84934, 1.1756");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.017886, 0.023900, 0.041472, 0.091297, 0.23644, 0.66194, 1.9016", \
-                        "0.017899, 0.023993, 0.041485, 0.091284, 0.23653, 0.66184, 1.9014", \
-                        "0.018012, 0.024037, 0.041458, 0.091265, 0.23663, 0.66178, 1.9013", \
-                        "0.019747, 0.025467, 0.042330, 0.091489, 0.23665, 0.66194, 1.9015", \
-                        "0.024147, 0.029359, 0.044952, 0.092796, 0.23704, 0.66199, 1.9016", \
-                        "0.034881, 0.039546, 0.052604, 0.095544, 0.23765, 0.66215, 1.9015", \
-                        "0.052882, 0.057771, 0.068762, 0.10285, 0.23838, 0.66268, 1.9022");
+                    values ("0.017958, 0.023947, 0.041518, 0.091293, 0.23653, 0.66194, 1.9017", \
+                        "0.017932, 0.024000, 0.041518, 0.091312, 0.23657, 0.66190, 1.9017", \
+                        "0.018078, 0.024078, 0.041501, 0.091196, 0.23663, 0.66178, 1.9016", \
+                        "0.019783, 0.025464, 0.042317, 0.091426, 0.23662, 0.66194, 1.9017", \
+                        "0.024173, 0.029377, 0.045029, 0.092746, 0.23688, 0.66186, 1.9014", \
+                        "0.034941, 0.039556, 0.052663, 0.095540, 0.23751, 0.66212, 1.9013", \
+                        "0.052552, 0.057970, 0.068826, 0.10283, 0.23825, 0.66274, 1.9021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033002, 0.037045, 0.046292, 0.066293, 0.11390, 0.24704, 0.65890", \
-                        "0.033020, 0.037048, 0.046289, 0.066368, 0.11390, 0.24705, 0.65900", \
-                        "0.033007, 0.037059, 0.046243, 0.066316, 0.11390, 0.24705, 0.65896", \
-                        "0.033053, 0.037028, 0.046305, 0.066355, 0.11392, 0.24705, 0.65897", \
-                        "0.033018, 0.037049, 0.046247, 0.066323, 0.11393, 0.24707, 0.65897", \
-                        "0.033372, 0.037403, 0.046737, 0.066943, 0.11457, 0.24733, 0.65893", \
-                        "0.033209, 0.037246, 0.046503, 0.066659, 0.11438, 0.24788, 0.66029");
+                    values ("0.033275, 0.037301, 0.046627, 0.066746, 0.11440, 0.24747, 0.65902", \
+                        "0.033255, 0.037309, 0.046609, 0.066744, 0.11441, 0.24748, 0.65908", \
+                        "0.033259, 0.037281, 0.046602, 0.066778, 0.11442, 0.24748, 0.65911", \
+                        "0.033243, 0.037313, 0.046621, 0.066779, 0.11449, 0.24748, 0.65909", \
+                        "0.033240, 0.037302, 0.046578, 0.066773, 0.11444, 0.24748, 0.65905", \
+                        "0.033561, 0.037617, 0.047044, 0.067350, 0.11510, 0.24773, 0.65908", \
+                        "0.033451, 0.037489, 0.046820, 0.067080, 0.11488, 0.24829, 0.66043");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_125C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048459;
-            rise_capacitance : 0.0048463;
-            fall_capacitance : 0.0048456;
+            capacitance : 0.0048256;
+            rise_capacitance : 0.0048258;
+            fall_capacitance : 0.0048254;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_125C_1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.26017;
+            max_capacitance : 0.26015;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.044965, 0.049934, 0.063216, 0.098149, 0.19256, 0.46300, 1.2490", \
-                        "0.049823, 0.054757, 0.067965, 0.10287, 0.19736, 0.46785, 1.2539", \
-                        "0.061036, 0.065863, 0.078873, 0.11369, 0.20831, 0.47896, 1.2653", \
-                        "0.080599, 0.085692, 0.098952, 0.13365, 0.22829, 0.49925, 1.2856", \
-                        "0.10781, 0.11382, 0.12824, 0.16358, 0.25832, 0.52939, 1.3158", \
-                        "0.14291, 0.15096, 0.16886, 0.20631, 0.30056, 0.57156, 1.3582", \
-                        "0.18752, 0.19779, 0.22086, 0.26396, 0.35766, 0.62716, 1.4139");
+                    values ("0.045241, 0.050225, 0.063512, 0.098463, 0.19283, 0.46328, 1.2494", \
+                        "0.050108, 0.055047, 0.068261, 0.10319, 0.19766, 0.46809, 1.2543", \
+                        "0.061343, 0.066185, 0.079202, 0.11401, 0.20861, 0.47937, 1.2655", \
+                        "0.081047, 0.086158, 0.099427, 0.13412, 0.22874, 0.49970, 1.2861", \
+                        "0.10850, 0.11453, 0.12897, 0.16431, 0.25905, 0.53007, 1.3166", \
+                        "0.14396, 0.15202, 0.16995, 0.20741, 0.30166, 0.57264, 1.3592", \
+                        "0.18902, 0.19924, 0.22241, 0.26552, 0.35926, 0.62881, 1.4155");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.24909, 0.25570, 0.27115, 0.30336, 0.36720, 0.50679, 0.87748", \
-                        "0.24947, 0.25606, 0.27150, 0.30366, 0.36750, 0.50712, 0.87782", \
-                        "0.25747, 0.26405, 0.27944, 0.31158, 0.37537, 0.51497, 0.88559", \
-                        "0.28126, 0.28786, 0.30326, 0.33535, 0.39913, 0.53872, 0.90945", \
-                        "0.32158, 0.32816, 0.34355, 0.37564, 0.43940, 0.57901, 0.94978", \
-                        "0.38196, 0.38857, 0.40406, 0.43637, 0.50058, 0.64085, 1.0117", \
-                        "0.48750, 0.49419, 0.50979, 0.54226, 0.60673, 0.74733, 1.1195");
+                    values ("0.25046, 0.25714, 0.27268, 0.30507, 0.36921, 0.50913, 0.87996", \
+                        "0.25093, 0.25756, 0.27309, 0.30544, 0.36958, 0.50953, 0.88033", \
+                        "0.25895, 0.26558, 0.28107, 0.31335, 0.37746, 0.51742, 0.88807", \
+                        "0.28275, 0.28936, 0.30484, 0.33712, 0.40119, 0.54112, 0.91193", \
+                        "0.32294, 0.32957, 0.34504, 0.37732, 0.44139, 0.58136, 0.95216", \
+                        "0.38324, 0.38992, 0.40550, 0.43799, 0.50251, 0.64308, 1.0139", \
+                        "0.48881, 0.49554, 0.51122, 0.54385, 0.60864, 0.74954, 1.1218");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018155, 0.023691, 0.039782, 0.085650, 0.21903, 0.61040, 1.7530", \
-                        "0.018184, 0.023718, 0.039804, 0.085653, 0.21888, 0.61046, 1.7530", \
-                        "0.018401, 0.023890, 0.039872, 0.085631, 0.21868, 0.61050, 1.7528", \
-                        "0.020824, 0.026044, 0.041288, 0.085959, 0.21867, 0.61054, 1.7526", \
-                        "0.026705, 0.031543, 0.045493, 0.088131, 0.21949, 0.61039, 1.7528", \
-                        "0.037524, 0.043113, 0.056059, 0.093220, 0.22038, 0.61100, 1.7532", \
-                        "0.053281, 0.060124, 0.074514, 0.10521, 0.22250, 0.61146, 1.7535");
+                    values ("0.018228, 0.023734, 0.039784, 0.085600, 0.21879, 0.61066, 1.7530", \
+                        "0.018241, 0.023779, 0.039797, 0.085685, 0.21902, 0.61056, 1.7526", \
+                        "0.018422, 0.023899, 0.039910, 0.085638, 0.21875, 0.61068, 1.7528", \
+                        "0.020877, 0.026080, 0.041300, 0.085862, 0.21882, 0.61064, 1.7531", \
+                        "0.026782, 0.031602, 0.045558, 0.088046, 0.21956, 0.61059, 1.7531", \
+                        "0.037611, 0.043178, 0.056102, 0.093209, 0.22053, 0.61105, 1.7532", \
+                        "0.053293, 0.060073, 0.074560, 0.10521, 0.22257, 0.61169, 1.7536");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033393, 0.037696, 0.048030, 0.071424, 0.12685, 0.28297, 0.76606", \
-                        "0.033404, 0.037739, 0.048048, 0.071405, 0.12683, 0.28301, 0.76609", \
-                        "0.033386, 0.037741, 0.048057, 0.071443, 0.12682, 0.28301, 0.76598", \
-                        "0.033390, 0.037699, 0.048071, 0.071465, 0.12688, 0.28296, 0.76608", \
-                        "0.033407, 0.037741, 0.048064, 0.071451, 0.12684, 0.28299, 0.76605", \
-                        "0.033761, 0.038090, 0.048525, 0.072076, 0.12786, 0.28374, 0.76598", \
-                        "0.034178, 0.038536, 0.048991, 0.072577, 0.12823, 0.28458, 0.76800");
+                    values ("0.033608, 0.037976, 0.048336, 0.071824, 0.12738, 0.28336, 0.76618", \
+                        "0.033627, 0.037984, 0.048351, 0.071802, 0.12736, 0.28342, 0.76617", \
+                        "0.033605, 0.037963, 0.048367, 0.071826, 0.12740, 0.28336, 0.76621", \
+                        "0.033616, 0.037940, 0.048366, 0.071861, 0.12738, 0.28335, 0.76621", \
+                        "0.033625, 0.037985, 0.048345, 0.071856, 0.12738, 0.28337, 0.76593", \
+                        "0.033996, 0.038362, 0.048812, 0.072446, 0.12829, 0.28402, 0.76605", \
+                        "0.034394, 0.038783, 0.049265, 0.072947, 0.12874, 0.28494, 0.76808");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_2__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.031385, 0.033044, 0.037958, 0.051584, 0.090133, 0.20157, 0.52555", \
-                        "0.031254, 0.032960, 0.037818, 0.051438, 0.090048, 0.20148, 0.52547", \
-                        "0.031346, 0.033025, 0.037762, 0.051366, 0.090057, 0.20158, 0.52557", \
-                        "0.032602, 0.034173, 0.038802, 0.052285, 0.091007, 0.20264, 0.52674", \
-                        "0.036402, 0.037894, 0.042352, 0.055605, 0.094229, 0.20596, 0.53013", \
-                        "0.045591, 0.046943, 0.051159, 0.064085, 0.10240, 0.21402, 0.53833", \
-                        "0.066086, 0.067258, 0.071138, 0.083566, 0.12126, 0.23242, 0.55670");
+                    values ("0.031325, 0.033024, 0.037925, 0.051572, 0.090139, 0.20156, 0.52554", \
+                        "0.031248, 0.032952, 0.037795, 0.051428, 0.090037, 0.20147, 0.52546", \
+                        "0.031387, 0.032989, 0.037733, 0.051355, 0.090047, 0.20157, 0.52556", \
+                        "0.032606, 0.034168, 0.038797, 0.052279, 0.090994, 0.20264, 0.52674", \
+                        "0.036411, 0.037899, 0.042356, 0.055611, 0.094236, 0.20596, 0.53015", \
+                        "0.045607, 0.046961, 0.051175, 0.064102, 0.10241, 0.21403, 0.53835", \
+                        "0.066114, 0.067278, 0.071170, 0.083598, 0.12130, 0.23245, 0.55673");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.054102, 0.052376, 0.047665, 0.034631, -0.0031701, -0.11413, -0.43800", \
-                        "0.052868, 0.051145, 0.046416, 0.033370, -0.0044521, -0.11544, -0.43927", \
-                        "0.051789, 0.050051, 0.045329, 0.032268, -0.0055528, -0.11656, -0.44041", \
-                        "0.051548, 0.049808, 0.045079, 0.032013, -0.0058433, -0.11684, -0.44063", \
-                        "0.052476, 0.050747, 0.046016, 0.032940, -0.0049242, -0.11589, -0.43972", \
-                        "0.055220, 0.053473, 0.048735, 0.035636, -0.0022438, -0.11323, -0.43699", \
-                        "0.063140, 0.061393, 0.056635, 0.043508, 0.0056153, -0.10537, -0.42916");
+                    values ("0.054517, 0.052792, 0.048070, 0.035025, -0.0027835, -0.11378, -0.43768", \
+                        "0.053296, 0.051572, 0.046835, 0.033779, -0.0040359, -0.11503, -0.43887", \
+                        "0.052222, 0.050481, 0.045747, 0.032679, -0.0051685, -0.11615, -0.44003", \
+                        "0.051980, 0.050240, 0.045504, 0.032426, -0.0054345, -0.11643, -0.44022", \
+                        "0.052905, 0.051176, 0.046438, 0.033350, -0.0045153, -0.11547, -0.43931", \
+                        "0.055660, 0.053896, 0.049152, 0.036043, -0.0018397, -0.11283, -0.43658", \
+                        "0.063570, 0.061816, 0.057055, 0.043921, 0.0060200, -0.10497, -0.42876");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.044965, 0.049934, 0.063216, 0.098149, 0.19256, 0.46300, 1.2490", \
-                        "0.049823, 0.054757, 0.067965, 0.10287, 0.19736, 0.46785, 1.2539", \
-                        "0.061036, 0.065863, 0.078873, 0.11369, 0.20831, 0.47896, 1.2653", \
-                        "0.080599, 0.085692, 0.098952, 0.13365, 0.22829, 0.49925, 1.2856", \
-                        "0.10781, 0.11382, 0.12824, 0.16358, 0.25832, 0.52939, 1.3158", \
-                        "0.14291, 0.15096, 0.16886, 0.20631, 0.30056, 0.57156, 1.3582", \
-                        "0.18752, 0.19779, 0.22086, 0.26396, 0.35766, 0.62716, 1.4139");
+                    values ("0.045241, 0.050225, 0.063512, 0.098463, 0.19283, 0.46328, 1.2494", \
+                        "0.050108, 0.055047, 0.068261, 0.10319, 0.19766, 0.46809, 1.2543", \
+                        "0.061343, 0.066185, 0.079202, 0.11401, 0.20861, 0.47937, 1.2655", \
+                        "0.081047, 0.086158, 0.099427, 0.13412, 0.22874, 0.49970, 1.2861", \
+                        "0.10850, 0.11453, 0.12897, 0.16431, 0.25905, 0.53007, 1.3166", \
+                        "0.14396, 0.15202, 0.16995, 0.20741, 0.30166, 0.57264, 1.3592", \
+                        "0.18902, 0.19924, 0.22241, 0.26552, 0.35926, 0.62881, 1.4155");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.24909, 0.25570, 0.27115, 0.30336, 0.36720, 0.50679, 0.87748", \
-                        "0.24947, 0.25606, 0.27150, 0.30366, 0.36750, 0.50712, 0.87782", \
-                        "0.25747, 0.26405, 0.27944, 0.31158, 0.37537, 0.51497, 0.88559", \
-                        "0.28126, 0.28786, 0.30326, 0.33535, 0.39913, 0.53872, 0.90945", \
-                        "0.32158, 0.32816, 0.34355, 0.37564, 0.43940, 0.57901, 0.94978", \
-                        "0.38196, 0.38857, 0.40406, 0.43637, 0.50058, 0.64085, 1.0117", \
-                        "0.48750, 0.49419, 0.50979, 0.54226, 0.60673, 0.74733, 1.1195");
+                    values ("0.25046, 0.25714, 0.27268, 0.30507, 0.36921, 0.50913, 0.87996", \
+                        "0.25093, 0.25756, 0.27309, 0.30544, 0.36958, 0.50953, 0.88033", \
+                        "0.25895, 0.26558, 0.28107, 0.31335, 0.37746, 0.51742, 0.88807", \
+                        "0.28275, 0.28936, 0.30484, 0.33712, 0.40119, 0.54112, 0.91193", \
+                        "0.32294, 0.32957, 0.34504, 0.37732, 0.44139, 0.58136, 0.95216", \
+                        "0.38324, 0.38992, 0.40550, 0.43799, 0.50251, 0.64308, 1.0139", \
+                        "0.48881, 0.49554, 0.51122, 0.54385, 0.60864, 0.74954, 1.1218");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018155, 0.023691, 0.039782, 0.085650, 0.21903, 0.61040, 1.7530", \
-                        "0.018184, 0.023718, 0.039804, 0.085653, 0.21888, 0.61046, 1.7530", \
-                        "0.018401, 0.023890, 0.039872, 0.085631, 0.21868, 0.61050, 1.7528", \
-                        "0.020824, 0.026044, 0.041288, 0.085959, 0.21867, 0.61054, 1.7526", \
-                        "0.026705, 0.031543, 0.045493, 0.088131, 0.21949, 0.61039, 1.7528", \
-                        "0.037524, 0.043113, 0.056059, 0.093220, 0.22038, 0.61100, 1.7532", \
-                        "0.053281, 0.060124, 0.074514, 0.10521, 0.22250, 0.61146, 1.7535");
+                    values ("0.018228, 0.023734, 0.039784, 0.085600, 0.21879, 0.61066, 1.7530", \
+                        "0.018241, 0.023779, 0.039797, 0.085685, 0.21902, 0.61056, 1.7526", \
+                        "0.018422, 0.023899, 0.039910, 0.085638, 0.21875, 0.61068, 1.7528", \
+                        "0.020877, 0.026080, 0.041300, 0.085862, 0.21882, 0.61064, 1.7531", \
+                        "0.026782, 0.031602, 0.045558, 0.088046, 0.21956, 0.61059, 1.7531", \
+                        "0.037611, 0.043178, 0.056102, 0.093209, 0.22053, 0.61105, 1.7532", \
+                        "0.053293, 0.060073, 0.074560, 0.10521, 0.22257, 0.61169, 1.7536");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033393, 0.037696, 0.048030, 0.071424, 0.12685, 0.28297, 0.76606", \
-                        "0.033404, 0.037739, 0.048048, 0.071405, 0.12683, 0.28301, 0.76609", \
-                        "0.033386, 0.037741, 0.048057, 0.071443, 0.12682, 0.28301, 0.76598", \
-                        "0.033390, 0.037699, 0.048071, 0.071465, 0.12688, 0.28296, 0.76608", \
-                        "0.033407, 0.037741, 0.048064, 0.071451, 0.12684, 0.28299, 0.76605", \
-                        "0.033761, 0.038090, 0.048525, 0.072076, 0.12786, 0.28374, 0.76598", \
-                        "0.034178, 0.038536, 0.048991, 0.072577, 0.12823, 0.28458, 0.76800");
+                    values ("0.033608, 0.037976, 0.048336, 0.071824, 0.12738, 0.28336, 0.76618", \
+                        "0.033627, 0.037984, 0.048351, 0.071802, 0.12736, 0.28342, 0.76617", \
+                        "0.033605, 0.037963, 0.048367, 0.071826, 0.12740, 0.28336, 0.76621", \
+                        "0.033616, 0.037940, 0.048366, 0.071861, 0.12738, 0.28335, 0.76621", \
+                        "0.033625, 0.037985, 0.048345, 0.071856, 0.12738, 0.28337, 0.76593", \
+                        "0.033996, 0.038362, 0.048812, 0.072446, 0.12829, 0.28402, 0.76605", \
+                        "0.034394, 0.038783, 0.049265, 0.072947, 0.12874, 0.28494, 0.76808");
                 }
             }
         }

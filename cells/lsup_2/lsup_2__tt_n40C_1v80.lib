@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_n40C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046680;
-            rise_capacitance : 0.0046697;
-            fall_capacitance : 0.0046664;
+            capacitance : 0.0046501;
+            rise_capacitance : 0.0046491;
+            fall_capacitance : 0.0046511;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_n40C_1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.22072;
+            max_capacitance : 0.22071;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -108,46 +108,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.043175, 0.048788, 0.064081, 0.10513, 0.21918, 0.54787, 1.5038", \
-                        "0.048433, 0.053990, 0.069145, 0.11015, 0.22432, 0.55313, 1.5091", \
-                        "0.060438, 0.065867, 0.080871, 0.12178, 0.23615, 0.56525, 1.5214", \
-                        "0.081703, 0.087231, 0.10227, 0.14302, 0.25745, 0.58683, 1.5432", \
-                        "0.11546, 0.12135, 0.13674, 0.17766, 0.29218, 0.62173, 1.5783", \
-                        "0.17055, 0.17787, 0.19474, 0.23599, 0.35020, 0.67996, 1.6367", \
-                        "0.26895, 0.27916, 0.30030, 0.34310, 0.45660, 0.78593, 1.7430");
+                    values ("0.043435, 0.049041, 0.064325, 0.10537, 0.21939, 0.54810, 1.5040", \
+                        "0.048699, 0.054245, 0.069391, 0.11041, 0.22458, 0.55339, 1.5094", \
+                        "0.060726, 0.066162, 0.081134, 0.12205, 0.23645, 0.56555, 1.5216", \
+                        "0.082145, 0.087674, 0.10271, 0.14346, 0.25786, 0.58728, 1.5436", \
+                        "0.11616, 0.12206, 0.13744, 0.17838, 0.29284, 0.62237, 1.5790", \
+                        "0.17159, 0.17893, 0.19582, 0.23706, 0.35124, 0.68097, 1.6377", \
+                        "0.27032, 0.28053, 0.30165, 0.34445, 0.45798, 0.78733, 1.7444");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.26967, 0.27628, 0.29085, 0.31919, 0.37298, 0.48700, 0.78092", \
-                        "0.27116, 0.27776, 0.29227, 0.32059, 0.37435, 0.48835, 0.78223", \
-                        "0.28251, 0.28910, 0.30357, 0.33182, 0.38556, 0.49953, 0.79338", \
-                        "0.31558, 0.32215, 0.33664, 0.36487, 0.41858, 0.53258, 0.82641", \
-                        "0.38729, 0.39388, 0.40832, 0.43657, 0.49029, 0.60430, 0.89822", \
-                        "0.51580, 0.52243, 0.53700, 0.56539, 0.61919, 0.73322, 1.0271", \
-                        "0.74342, 0.75004, 0.76454, 0.79286, 0.84672, 0.96100, 1.2557");
+                    values ("0.27129, 0.27798, 0.29263, 0.32118, 0.37526, 0.48964, 0.78369", \
+                        "0.27285, 0.27947, 0.29409, 0.32261, 0.37669, 0.49105, 0.78511", \
+                        "0.28418, 0.29083, 0.30540, 0.33387, 0.38790, 0.50224, 0.79633", \
+                        "0.31725, 0.32389, 0.33846, 0.36690, 0.42094, 0.53528, 0.82928", \
+                        "0.38893, 0.39556, 0.41012, 0.43858, 0.49260, 0.60696, 0.90103", \
+                        "0.51735, 0.52403, 0.53875, 0.56731, 0.62140, 0.73579, 1.0299", \
+                        "0.74489, 0.75156, 0.76616, 0.79469, 0.84885, 0.96348, 1.2583");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018317, 0.024931, 0.043918, 0.097951, 0.25585, 0.71794, 2.0637", \
-                        "0.018326, 0.024939, 0.043929, 0.097978, 0.25578, 0.71795, 2.0637", \
-                        "0.018369, 0.024955, 0.043916, 0.097924, 0.25590, 0.71792, 2.0636", \
-                        "0.019585, 0.025895, 0.044423, 0.098010, 0.25591, 0.71788, 2.0635", \
-                        "0.022674, 0.028489, 0.046165, 0.098925, 0.25628, 0.71799, 2.0638", \
-                        "0.031206, 0.036141, 0.051098, 0.10049, 0.25687, 0.71840, 2.0639", \
-                        "0.047491, 0.051755, 0.063022, 0.10466, 0.25717, 0.71898, 2.0639");
+                    values ("0.018301, 0.024918, 0.043922, 0.097931, 0.25594, 0.71791, 2.0637", \
+                        "0.018391, 0.024932, 0.043939, 0.097963, 0.25581, 0.71784, 2.0637", \
+                        "0.018452, 0.024940, 0.043881, 0.097886, 0.25596, 0.71779, 2.0638", \
+                        "0.019640, 0.025907, 0.044451, 0.097975, 0.25596, 0.71779, 2.0637", \
+                        "0.022692, 0.028521, 0.046151, 0.098919, 0.25611, 0.71786, 2.0635", \
+                        "0.031206, 0.036096, 0.051142, 0.10045, 0.25667, 0.71816, 2.0639", \
+                        "0.047343, 0.051694, 0.062952, 0.10457, 0.25727, 0.71851, 2.0643");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032063, 0.035538, 0.043776, 0.061998, 0.10515, 0.22355, 0.58901", \
-                        "0.032055, 0.035581, 0.043772, 0.061971, 0.10513, 0.22353, 0.58901", \
-                        "0.032056, 0.035569, 0.043752, 0.062009, 0.10518, 0.22350, 0.58899", \
-                        "0.032107, 0.035538, 0.043772, 0.062013, 0.10520, 0.22350, 0.58896", \
-                        "0.032022, 0.035582, 0.043720, 0.062016, 0.10516, 0.22350, 0.58900", \
-                        "0.032448, 0.035971, 0.044164, 0.062354, 0.10537, 0.22357, 0.58902", \
-                        "0.032205, 0.035715, 0.043924, 0.062203, 0.10553, 0.22422, 0.58996");
+                    values ("0.032312, 0.035849, 0.044093, 0.062410, 0.10569, 0.22399, 0.58911", \
+                        "0.032382, 0.035846, 0.044070, 0.062355, 0.10564, 0.22400, 0.58914", \
+                        "0.032283, 0.035866, 0.044063, 0.062418, 0.10569, 0.22397, 0.58913", \
+                        "0.032343, 0.035848, 0.044069, 0.062408, 0.10569, 0.22396, 0.58914", \
+                        "0.032328, 0.035840, 0.044064, 0.062416, 0.10565, 0.22394, 0.58914", \
+                        "0.032651, 0.036145, 0.044483, 0.062738, 0.10589, 0.22402, 0.58915", \
+                        "0.032499, 0.036005, 0.044269, 0.062662, 0.10604, 0.22467, 0.59006");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("gatelabs__lsup_2__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.029242, 0.030975, 0.035852, 0.049457, 0.087972, 0.19938, 0.52333", \
-                        "0.029210, 0.030925, 0.035752, 0.049336, 0.087900, 0.19935, 0.52333", \
-                        "0.029143, 0.030827, 0.035596, 0.049157, 0.087814, 0.19935, 0.52334", \
-                        "0.029901, 0.031547, 0.036261, 0.049757, 0.088426, 0.20008, 0.52418", \
-                        "0.032375, 0.033977, 0.038618, 0.052037, 0.090678, 0.20241, 0.52662", \
-                        "0.038474, 0.039998, 0.044537, 0.057831, 0.096388, 0.20813, 0.53246", \
-                        "0.052663, 0.054073, 0.058435, 0.071571, 0.10999, 0.22165, 0.54606");
+                    values ("0.029236, 0.030978, 0.035850, 0.049449, 0.087968, 0.19938, 0.52333", \
+                        "0.029203, 0.030920, 0.035746, 0.049332, 0.087895, 0.19934, 0.52333", \
+                        "0.029147, 0.030817, 0.035598, 0.049153, 0.087798, 0.19934, 0.52340", \
+                        "0.029907, 0.031557, 0.036264, 0.049764, 0.088439, 0.20009, 0.52419", \
+                        "0.032398, 0.033999, 0.038641, 0.052062, 0.090714, 0.20242, 0.52665", \
+                        "0.038505, 0.040034, 0.044572, 0.057867, 0.096424, 0.20817, 0.53250", \
+                        "0.052683, 0.054094, 0.058458, 0.071598, 0.11001, 0.22168, 0.54609");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.048593, 0.047135, 0.042886, 0.030298, -0.0073216, -0.11829, -0.44213", \
-                        "0.047413, 0.045951, 0.041693, 0.029083, -0.0085446, -0.11950, -0.44335", \
-                        "0.046471, 0.045010, 0.040744, 0.028117, -0.0095230, -0.12049, -0.44424", \
-                        "0.045835, 0.044379, 0.040116, 0.027478, -0.010174, -0.12113, -0.44496", \
-                        "0.046007, 0.044543, 0.040275, 0.027635, -0.010014, -0.12097, -0.44478", \
-                        "0.046833, 0.045375, 0.041100, 0.028465, -0.0092088, -0.12015, -0.44396", \
-                        "0.048933, 0.047492, 0.043219, 0.030571, -0.0071010, -0.11807, -0.44187");
+                    values ("0.048963, 0.047509, 0.043251, 0.030657, -0.0069552, -0.11792, -0.44175", \
+                        "0.047796, 0.046330, 0.042067, 0.029455, -0.0081723, -0.11913, -0.44298", \
+                        "0.046855, 0.045391, 0.041122, 0.028491, -0.0091510, -0.12011, -0.44399", \
+                        "0.046224, 0.044767, 0.040497, 0.027856, -0.0097988, -0.12075, -0.44457", \
+                        "0.046396, 0.044929, 0.040662, 0.028013, -0.0096319, -0.12058, -0.44439", \
+                        "0.047231, 0.045766, 0.041490, 0.028853, -0.0088200, -0.11976, -0.44357", \
+                        "0.049358, 0.047886, 0.043612, 0.030958, -0.0067165, -0.11767, -0.44147");
                 }
             }
             timing () {
@@ -184,46 +184,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.043175, 0.048788, 0.064081, 0.10513, 0.21918, 0.54787, 1.5038", \
-                        "0.048433, 0.053990, 0.069145, 0.11015, 0.22432, 0.55313, 1.5091", \
-                        "0.060438, 0.065867, 0.080871, 0.12178, 0.23615, 0.56525, 1.5214", \
-                        "0.081703, 0.087231, 0.10227, 0.14302, 0.25745, 0.58683, 1.5432", \
-                        "0.11546, 0.12135, 0.13674, 0.17766, 0.29218, 0.62173, 1.5783", \
-                        "0.17055, 0.17787, 0.19474, 0.23599, 0.35020, 0.67996, 1.6367", \
-                        "0.26895, 0.27916, 0.30030, 0.34310, 0.45660, 0.78593, 1.7430");
+                    values ("0.043435, 0.049041, 0.064325, 0.10537, 0.21939, 0.54810, 1.5040", \
+                        "0.048699, 0.054245, 0.069391, 0.11041, 0.22458, 0.55339, 1.5094", \
+                        "0.060726, 0.066162, 0.081134, 0.12205, 0.23645, 0.56555, 1.5216", \
+                        "0.082145, 0.087674, 0.10271, 0.14346, 0.25786, 0.58728, 1.5436", \
+                        "0.11616, 0.12206, 0.13744, 0.17838, 0.29284, 0.62237, 1.5790", \
+                        "0.17159, 0.17893, 0.19582, 0.23706, 0.35124, 0.68097, 1.6377", \
+                        "0.27032, 0.28053, 0.30165, 0.34445, 0.45798, 0.78733, 1.7444");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.26967, 0.27628, 0.29085, 0.31919, 0.37298, 0.48700, 0.78092", \
-                        "0.27116, 0.27776, 0.29227, 0.32059, 0.37435, 0.48835, 0.78223", \
-                        "0.28251, 0.28910, 0.30357, 0.33182, 0.38556, 0.49953, 0.79338", \
-                        "0.31558, 0.32215, 0.33664, 0.36487, 0.41858, 0.53258, 0.82641", \
-                        "0.38729, 0.39388, 0.40832, 0.43657, 0.49029, 0.60430, 0.89822", \
-                        "0.51580, 0.52243, 0.53700, 0.56539, 0.61919, 0.73322, 1.0271", \
-                        "0.74342, 0.75004, 0.76454, 0.79286, 0.84672, 0.96100, 1.2557");
+                    values ("0.27129, 0.27798, 0.29263, 0.32118, 0.37526, 0.48964, 0.78369", \
+                        "0.27285, 0.27947, 0.29409, 0.32261, 0.37669, 0.49105, 0.78511", \
+                        "0.28418, 0.29083, 0.30540, 0.33387, 0.38790, 0.50224, 0.79633", \
+                        "0.31725, 0.32389, 0.33846, 0.36690, 0.42094, 0.53528, 0.82928", \
+                        "0.38893, 0.39556, 0.41012, 0.43858, 0.49260, 0.60696, 0.90103", \
+                        "0.51735, 0.52403, 0.53875, 0.56731, 0.62140, 0.73579, 1.0299", \
+                        "0.74489, 0.75156, 0.76616, 0.79469, 0.84885, 0.96348, 1.2583");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018317, 0.024931, 0.043918, 0.097951, 0.25585, 0.71794, 2.0637", \
-                        "0.018326, 0.024939, 0.043929, 0.097978, 0.25578, 0.71795, 2.0637", \
-                        "0.018369, 0.024955, 0.043916, 0.097924, 0.25590, 0.71792, 2.0636", \
-                        "0.019585, 0.025895, 0.044423, 0.098010, 0.25591, 0.71788, 2.0635", \
-                        "0.022674, 0.028489, 0.046165, 0.098925, 0.25628, 0.71799, 2.0638", \
-                        "0.031206, 0.036141, 0.051098, 0.10049, 0.25687, 0.71840, 2.0639", \
-                        "0.047491, 0.051755, 0.063022, 0.10466, 0.25717, 0.71898, 2.0639");
+                    values ("0.018301, 0.024918, 0.043922, 0.097931, 0.25594, 0.71791, 2.0637", \
+                        "0.018391, 0.024932, 0.043939, 0.097963, 0.25581, 0.71784, 2.0637", \
+                        "0.018452, 0.024940, 0.043881, 0.097886, 0.25596, 0.71779, 2.0638", \
+                        "0.019640, 0.025907, 0.044451, 0.097975, 0.25596, 0.71779, 2.0637", \
+                        "0.022692, 0.028521, 0.046151, 0.098919, 0.25611, 0.71786, 2.0635", \
+                        "0.031206, 0.036096, 0.051142, 0.10045, 0.25667, 0.71816, 2.0639", \
+                        "0.047343, 0.051694, 0.062952, 0.10457, 0.25727, 0.71851, 2.0643");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032063, 0.035538, 0.043776, 0.061998, 0.10515, 0.22355, 0.58901", \
-                        "0.032055, 0.035581, 0.043772, 0.061971, 0.10513, 0.22353, 0.58901", \
-                        "0.032056, 0.035569, 0.043752, 0.062009, 0.10518, 0.22350, 0.58899", \
-                        "0.032107, 0.035538, 0.043772, 0.062013, 0.10520, 0.22350, 0.58896", \
-                        "0.032022, 0.035582, 0.043720, 0.062016, 0.10516, 0.22350, 0.58900", \
-                        "0.032448, 0.035971, 0.044164, 0.062354, 0.10537, 0.22357, 0.58902", \
-                        "0.032205, 0.035715, 0.043924, 0.062203, 0.10553, 0.22422, 0.58996");
+                    values ("0.032312, 0.035849, 0.044093, 0.062410, 0.10569, 0.22399, 0.58911", \
+                        "0.032382, 0.035846, 0.044070, 0.062355, 0.10564, 0.22400, 0.58914", \
+                        "0.032283, 0.035866, 0.044063, 0.062418, 0.10569, 0.22397, 0.58913", \
+                        "0.032343, 0.035848, 0.044069, 0.062408, 0.10569, 0.22396, 0.58914", \
+                        "0.032328, 0.035840, 0.044064, 0.062416, 0.10565, 0.22394, 0.58914", \
+                        "0.032651, 0.036145, 0.044483, 0.062738, 0.10589, 0.22402, 0.58915", \
+                        "0.032499, 0.036005, 0.044269, 0.062662, 0.10604, 0.22467, 0.59006");
                 }
             }
         }

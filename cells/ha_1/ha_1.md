@@ -14,8 +14,8 @@ Half adder, SUM = A xor B, COUT = A.B.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01217 | 0.01222 |
-| B | input | 0.00945 | 0.00940 |
+| A | input | 0.01268 | 0.01273 |
+| B | input | 0.00973 | 0.00967 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
@@ -24,14 +24,14 @@ Leakage (average over input states): 0.0234 nW at tt_027C_1v80, 0.0767 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.229 / 0.236 | 0.175 / 0.259 | -0.0142 / 0.0226 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.360 / 0.347 | 0.250 / 0.371 | -0.0106 / 0.0185 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.229 / 0.305 | 0.176 / 0.075 | -0.0113 / 0.0248 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.366 / 0.451 | 0.250 / 0.117 | -0.0082 / 0.0202 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.312 / 0.345 | 0.260 / 0.120 | 0.0586 / 0.0100 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.446 / 0.510 | 0.364 / 0.227 | 0.0471 / 0.0083 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.332 / 0.325 | 0.260 / 0.120 | 0.0611 / 0.0063 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.471 / 0.477 | 0.364 / 0.227 | 0.0489 / 0.0052 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.232 / 0.240 | 0.177 / 0.263 | -0.0150 / 0.0240 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.367 / 0.352 | 0.253 / 0.377 | -0.0112 / 0.0196 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.231 / 0.310 | 0.177 / 0.077 | -0.0117 / 0.0257 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.370 / 0.457 | 0.253 / 0.120 | -0.0086 / 0.0210 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.313 / 0.349 | 0.262 / 0.120 | 0.0602 / 0.0107 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.448 / 0.516 | 0.367 / 0.228 | 0.0484 / 0.0088 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.334 / 0.329 | 0.262 / 0.121 | 0.0620 / 0.0063 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.475 / 0.483 | 0.367 / 0.229 | 0.0496 / 0.0052 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -39,18 +39,18 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.229 / 0.236 | 0.175 / 0.259 |
-| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.360 / 0.347 | 0.250 / 0.371 |
-| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.229 / 0.305 | 0.176 / 0.075 |
-| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.366 / 0.451 | 0.250 / 0.117 |
-| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.312 / 0.345 | 0.260 / 0.116 |
-| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.446 / 0.510 | 0.364 / 0.178 |
-| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.308 / 0.140 | 0.238 / 0.120 |
-| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.438 / 0.234 | 0.334 / 0.227 |
-| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.298 / 0.325 | 0.236 / 0.116 |
-| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.427 / 0.477 | 0.330 / 0.178 |
-| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.332 / 0.141 | 0.260 / 0.120 |
-| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.471 / 0.240 | 0.364 / 0.227 |
+| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.232 / 0.240 | 0.177 / 0.263 |
+| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.367 / 0.352 | 0.253 / 0.377 |
+| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.231 / 0.310 | 0.177 / 0.077 |
+| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.370 / 0.457 | 0.253 / 0.120 |
+| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.313 / 0.349 | 0.262 / 0.117 |
+| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.448 / 0.516 | 0.367 / 0.181 |
+| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.312 / 0.143 | 0.241 / 0.120 |
+| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.445 / 0.240 | 0.337 / 0.228 |
+| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.301 / 0.329 | 0.238 / 0.117 |
+| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.431 / 0.483 | 0.334 / 0.180 |
+| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.334 / 0.142 | 0.262 / 0.121 |
+| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.475 / 0.242 | 0.367 / 0.229 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `SUM = (!A&B)|(A&!B)`, with `!B` a rising A takes SUM from 0 to 1, and with `B` a rising A takes SUM from 1 to 0. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

@@ -13,7 +13,7 @@ Level up-shifter with isolation clamp, X = A & !SLEEP (A in the
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00474 | 0.00464 |
+| A | input | 0.00472 | 0.00463 |
 | SLEEP | input | 0.00217 | 0.00214 |
 | X | output | - | - |
 
@@ -22,8 +22,8 @@ Leakage (average over input states): 0.0257 nW at tt_027C_1v80, 0.1267 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.277 / 0.330 | 0.286 / 0.073 | 0.0417 / 0.0283 | - | - | - |
-| A->X | ss_125C_1v60 | 0.392 / 0.500 | 0.398 / 0.115 | 0.0334 / 0.0227 | - | - | - |
+| A->X | tt_027C_1v80 | 0.278 / 0.332 | 0.286 / 0.073 | 0.0417 / 0.0286 | - | - | - |
+| A->X | ss_125C_1v60 | 0.393 / 0.503 | 0.398 / 0.116 | 0.0335 / 0.0230 | - | - | - |
 | SLEEP->X | tt_027C_1v80 | 0.281 / 0.090 | 0.285 / 0.063 | 0.0247 / -0.0142 | - | - | - |
 | SLEEP->X | ss_125C_1v60 | 0.381 / 0.121 | 0.398 / 0.086 | 0.0198 / -0.0109 | - | - | - |
 
@@ -33,7 +33,7 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `!SLEEP` | positive_unate | tt_027C_1v80 | 0.277 / 0.330 | 0.286 / 0.073 |
-| A->X | `!SLEEP` | positive_unate | ss_125C_1v60 | 0.392 / 0.500 | 0.398 / 0.115 |
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80 | 0.278 / 0.332 | 0.286 / 0.073 |
+| A->X | `!SLEEP` | positive_unate | ss_125C_1v60 | 0.393 / 0.503 | 0.398 / 0.116 |
 | SLEEP->X | `A` | negative_unate | tt_027C_1v80 | 0.281 / 0.090 | 0.285 / 0.063 |
 | SLEEP->X | `A` | negative_unate | ss_125C_1v60 | 0.381 / 0.121 | 0.398 / 0.086 |

@@ -13,7 +13,7 @@ Level up-shifter, X = A (A in the VDDL domain, X in the VPWR domain).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00474 | 0.00464 |
+| A | input | 0.00472 | 0.00462 |
 | X | output | - | - |
 
 Leakage (average over input states): 0.0236 nW at tt_027C_1v80, 0.1226 nW at ss_125C_1v60.
@@ -21,8 +21,8 @@ Leakage (average over input states): 0.0236 nW at tt_027C_1v80, 0.1226 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.163 / 0.325 | 0.138 / 0.071 | 0.0406 / 0.0272 | - | - | - |
-| A->X | ss_125C_1v60 | 0.226 / 0.492 | 0.186 / 0.112 | 0.0325 / 0.0219 | - | - | - |
+| A->X | tt_027C_1v80 | 0.163 / 0.327 | 0.137 / 0.071 | 0.0406 / 0.0276 | - | - | - |
+| A->X | ss_125C_1v60 | 0.226 / 0.496 | 0.186 / 0.112 | 0.0325 / 0.0222 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -30,5 +30,5 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `` | positive_unate | tt_027C_1v80 | 0.163 / 0.325 | 0.138 / 0.071 |
-| A->X | `` | positive_unate | ss_125C_1v60 | 0.226 / 0.492 | 0.186 / 0.112 |
+| A->X | `` | positive_unate | tt_027C_1v80 | 0.163 / 0.327 | 0.137 / 0.071 |
+| A->X | `` | positive_unate | ss_125C_1v60 | 0.226 / 0.496 | 0.186 / 0.112 |

@@ -13,7 +13,7 @@ Level up-shifter with twice the output drive, X = A (A in the VDDL domain, X in 
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00474 | 0.00464 |
+| A | input | 0.00472 | 0.00462 |
 | X | output | - | - |
 
 Leakage (average over input states): 0.0283 nW at tt_027C_1v80, 0.1275 nW at ss_125C_1v60.
@@ -21,8 +21,8 @@ Leakage (average over input states): 0.0283 nW at tt_027C_1v80, 0.1275 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.125 / 0.342 | 0.074 / 0.059 | 0.0460 / 0.0334 | - | - | - |
-| A->X | ss_125C_1v60 | 0.173 / 0.521 | 0.102 / 0.093 | 0.0369 / 0.0267 | - | - | - |
+| A->X | tt_027C_1v80 | 0.126 / 0.343 | 0.074 / 0.060 | 0.0460 / 0.0338 | - | - | - |
+| A->X | ss_125C_1v60 | 0.174 / 0.524 | 0.102 / 0.093 | 0.0369 / 0.0270 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -30,5 +30,5 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `` | positive_unate | tt_027C_1v80 | 0.125 / 0.342 | 0.074 / 0.059 |
-| A->X | `` | positive_unate | ss_125C_1v60 | 0.173 / 0.521 | 0.102 / 0.093 |
+| A->X | `` | positive_unate | tt_027C_1v80 | 0.126 / 0.343 | 0.074 / 0.060 |
+| A->X | `` | positive_unate | ss_125C_1v60 | 0.174 / 0.524 | 0.102 / 0.093 |

@@ -88,7 +88,7 @@ the mean time per order against the maze router's in the same run.
 Reading the numbers:
 
 - The negotiated router routed 100 % of the orders of every lab skeleton then (today's
-  numbers, with the full adders, are in "Convergence on the full adders" below). The maze router
+  numbers, every order of every lab with the full adders, are in "Every order of every lab skeleton" at the end). The maze router
   routes 1.2 % of mux2i_1's orders and 82.6 % of xnx2_1's; the track router (one trunk
   per net) routes none of the multi-terminal cells.
 - Routing every order costs little wire: the negotiated router's mean wirelength over all
@@ -302,3 +302,114 @@ Reading the numbers:
   on a busier machine). Every failing pass still pays its 64 steep rounds first; cutting
   hopeless steep runs short would change the wiring of the reference cells that settle
   late (mux2i_1 after 40 rounds), so it was not done.
+
+## Every order of every lab skeleton (issue 11, part e)
+
+**What was left.** After part d, 7 of 100 sampled fa16_1 orders did not route: in every
+one of their 16 script passes the steep and then the gentle negotiation ended with nets
+still sharing (`route_orders` now prints such orders; these were e.g. `SUM CIN H VPWR HN
+VGND A B COUT` and `VPWR HN B CIN H COUT SUM VGND A`). Counting schedule outcomes over the
+100 orders showed why fa16_1 is slow too: its steep negotiation never settled (223 of 223
+runs hit 64 rounds), and the gentle one settled in only about one run in five, at any round
+from 6 to 64, so a typical order ran several failing passes before a pin-landing variant
+routed.
+
+**The change** (`src/route/negotiate.rs`). A gentle negotiation that still shares is
+restarted from scratch, at most three times, with the nets that were left sharing moved to
+the front (stable, so the rest keep the script's order), and each round's rip-up list
+follows that order. Only negotiations that failed both schedules before reach a restart,
+so every cell that routed before keeps its wiring: rebuilt with the new code, the GDS and
+LEF of all 16 reference cells are byte-identical. The unit test
+`fa16_1_orders_both_schedules_left_sharing_route` (src/routescript.rs) routes two of the
+seven orders; with `RESTARTS = 0` it fails.
+
+Tried on the same 100 fa16_1 orders (every 50th of the 5000), one core each, machine
+loaded by a CI run and a characterization:
+
+| restart after the gentle schedule fails | routed | mean s/order | median s | orders over 1 s |
+|---|---|---|---|---|
+| none (part d) | 93/100 | 1.57 | 1.06 | 51 |
+| once, nets in reverse order | 100/100 | 1.35 | 1.01 | 51 |
+| once, the nets still sharing first | 100/100 | 0.97 | 0.60 | 35 |
+| three times, still-sharing first (kept) | 100/100 | 0.86 | 0.60 | 29 |
+| six times, still-sharing first | 100/100 | 0.98 | 0.60 | 38 |
+
+A restart on other schedules (growth 110-130 %, a tenth to a half learned) routed all 100
+too and was no faster, so the restarts use the gentle schedule.
+
+**The bench** on the new code, `cargo bench --bench route_orders`, in two runs side by side
+on a VM also running a pinned two-core CI job: labs of up to 8 nets with every order
+(`ROUTE_ORDERS_PEER_STRIDE=13`: maze and track on every 13th), `RAYON_NUM_THREADS=3
+taskset -c 2-4`; the three full adders on every 5th of their 5000 sampled orders
+(`ROUTE_ORDERS_STRIDE=5 ROUTE_ORDERS_PEER_STRIDE=10`), `RAYON_NUM_THREADS=3 taskset -c 5-7`.
+
+| lab | nets | orders tried | router | legal | mean wirelength um | mean vias | mean ms/order | worst ms | time vs maze |
+|---|---|---|---|---|---|---|---|---|---|
+| cplsum_1 | 8 | 40320 | negotiated | 40320/40320 (100.0 %) | 27.86 | 8.9 | 12.09 | 73.1 | 0.32 |
+| cplsum_1 | 8 | 3102 | maze | 2445/3102 (78.8 %) | 26.19 | 8.5 | 38.20 | 138.2 | 1.00 |
+| cplsum_1 | 8 | 3102 | track | 0/3102 (0.0 %) | - | - | 19.78 | 40.9 | 0.52 |
+| fa16_1 | 9 | 1000 | negotiated | 1000/1000 (100.0 %) | 53.04 | 21.2 | 1209.78 | 10160.6 | 4.56 |
+| fa16_1 | 9 | 100 | maze | 0/100 (0.0 %) | - | - | 265.39 | 463.7 | 1.00 |
+| fa16_1 | 9 | 100 | track | 0/100 (0.0 %) | - | - | 30.21 | 57.3 | 0.11 |
+| fa28_1 | 13 | 1000 | negotiated | 1000/1000 (100.0 %) | 63.80 | 24.2 | 285.08 | 2069.9 | 1.98 |
+| fa28_1 | 13 | 100 | maze | 0/100 (0.0 %) | - | - | 144.07 | 198.5 | 1.00 |
+| fa28_1 | 13 | 100 | track | 0/100 (0.0 %) | - | - | 32.43 | 76.4 | 0.23 |
+| fa28_2 | 13 | 1000 | negotiated | 1000/1000 (100.0 %) | 66.98 | 24.1 | 230.01 | 2714.6 | 1.37 |
+| fa28_2 | 13 | 100 | maze | 0/100 (0.0 %) | - | - | 167.90 | 222.6 | 1.00 |
+| fa28_2 | 13 | 100 | track | 0/100 (0.0 %) | - | - | 38.60 | 78.4 | 0.23 |
+| ha_1 | 7 | 5040 | negotiated | 5040/5040 (100.0 %) | 38.01 | 13.3 | 29.59 | 149.6 | 0.32 |
+| ha_1 | 7 | 388 | maze | 153/388 (39.4 %) | 35.33 | 11.0 | 93.04 | 191.6 | 1.00 |
+| ha_1 | 7 | 388 | track | 0/388 (0.0 %) | - | - | 13.07 | 24.3 | 0.14 |
+| isohi_1 | 5 | 120 | negotiated | 120/120 (100.0 %) | 7.78 | 4.0 | 1.19 | 2.4 | 1.37 |
+| isohi_1 | 5 | 10 | maze | 10/10 (100.0 %) | 7.78 | 4.0 | 0.87 | 1.1 | 1.00 |
+| isohi_1 | 5 | 10 | track | 0/10 (0.0 %) | - | - | 8.40 | 10.8 | 9.67 |
+| isolo_1 | 5 | 120 | negotiated | 120/120 (100.0 %) | 8.04 | 5.0 | 31.87 | 72.4 | 2.06 |
+| isolo_1 | 5 | 10 | maze | 10/10 (100.0 %) | 7.95 | 5.0 | 15.45 | 17.7 | 1.00 |
+| isolo_1 | 5 | 10 | track | 0/10 (0.0 %) | - | - | 8.79 | 12.0 | 0.57 |
+| lsdn_1 | 4 | 24 | negotiated | 24/24 (100.0 %) | 6.00 | 2.0 | 2.06 | 3.1 | 1.46 |
+| lsdn_1 | 4 | 2 | maze | 2/2 (100.0 %) | 6.00 | 2.0 | 1.41 | 1.5 | 1.00 |
+| lsdn_1 | 4 | 2 | track | 0/2 (0.0 %) | - | - | 6.76 | 7.1 | 4.79 |
+| lsiso_1 | 7 | 5040 | negotiated | 5040/5040 (100.0 %) | 47.69 | 8.2 | 11.50 | 31.0 | 1.13 |
+| lsiso_1 | 7 | 388 | maze | 388/388 (100.0 %) | 47.12 | 8.4 | 10.17 | 27.5 | 1.00 |
+| lsiso_1 | 7 | 388 | track | 0/388 (0.0 %) | - | - | 23.87 | 40.9 | 2.35 |
+| lsup_1 | 6 | 720 | negotiated | 720/720 (100.0 %) | 43.79 | 9.3 | 6.97 | 21.7 | 1.30 |
+| lsup_1 | 6 | 56 | maze | 56/56 (100.0 %) | 44.01 | 9.4 | 5.35 | 11.3 | 1.00 |
+| lsup_1 | 6 | 56 | track | 0/56 (0.0 %) | - | - | 20.93 | 30.8 | 3.92 |
+| lsup_2 | 6 | 720 | negotiated | 720/720 (100.0 %) | 45.57 | 9.3 | 7.44 | 16.9 | 1.36 |
+| lsup_2 | 6 | 56 | maze | 56/56 (100.0 %) | 45.79 | 9.4 | 5.47 | 12.4 | 1.00 |
+| lsup_2 | 6 | 56 | track | 0/56 (0.0 %) | - | - | 20.94 | 32.4 | 3.83 |
+| mux2i_1 | 8 | 40320 | negotiated | 40320/40320 (100.0 %) | 23.44 | 10.2 | 36.43 | 381.8 | 0.41 |
+| mux2i_1 | 8 | 3102 | maze | 37/3102 (1.2 %) | 21.51 | 9.0 | 87.87 | 173.3 | 1.00 |
+| mux2i_1 | 8 | 3102 | track | 0/3102 (0.0 %) | - | - | 17.83 | 49.5 | 0.20 |
+| tg_1 | 6 | 720 | negotiated | 720/720 (100.0 %) | 0.00 | 0.0 | 0.16 | 4.2 | 2.77 |
+| tg_1 | 6 | 56 | maze | 56/56 (100.0 %) | 0.00 | 0.0 | 0.06 | 0.1 | 1.00 |
+| tg_1 | 6 | 56 | track | 56/56 (100.0 %) | 0.00 | 0.0 | 0.06 | 0.1 | 1.04 |
+| tgmaj_1 | 5 | 120 | negotiated | 120/120 (100.0 %) | 11.32 | 4.3 | 7.90 | 26.4 | 0.28 |
+| tgmaj_1 | 5 | 10 | maze | 8/10 (80.0 %) | 10.89 | 4.0 | 28.48 | 63.0 | 1.00 |
+| tgmaj_1 | 5 | 10 | track | 0/10 (0.0 %) | - | - | 8.33 | 14.8 | 0.29 |
+| xnx2_1 | 8 | 40320 | negotiated | 40320/40320 (100.0 %) | 42.63 | 13.8 | 19.35 | 205.5 | 0.21 |
+| xnx2_1 | 8 | 3102 | maze | 2561/3102 (82.6 %) | 40.64 | 12.5 | 90.35 | 513.6 | 1.00 |
+| xnx2_1 | 8 | 3102 | track | 0/3102 (0.0 %) | - | - | 32.74 | 72.6 | 0.36 |
+| xnx8_1 | 6 | 720 | negotiated | 720/720 (100.0 %) | 24.49 | 8.8 | 5.00 | 21.9 | 0.92 |
+| xnx8_1 | 6 | 56 | maze | 56/56 (100.0 %) | 23.81 | 8.0 | 5.44 | 104.0 | 1.00 |
+| xnx8_1 | 6 | 56 | track | 0/56 (0.0 %) | - | - | 19.63 | 41.0 | 3.61 |
+
+- Every order of every lab skeleton up to 8 nets routes with the negotiated router (all
+  40320 of cplsum_1, mux2i_1 and xnx2_1, all 5040 of ha_1 and lsiso_1), and every one of
+  the 1000 sampled orders of fa16_1, fa28_1 and fa28_2. The M2 and M3 labs are in the table
+  for the first time with every order. Each routed order passed the independent checker.
+- Wirelength is unchanged where nothing needed a restart (mux2i_1 23.44, xnx2_1 42.63,
+  fa28_1 63.80 um, as in part d); fa16_1's mean is 53.04 um (53.33 over its 93 before).
+- Time: every lab up to 8 nets routes each order in under 0.4 s (worst mux2i_1, 382 ms,
+  three threads under load); fa28_1 and fa28_2 take 0.29 and 0.23 s on average, worst 2.1
+  and 2.7 s. fa16_1 is the exception: mean 1.2 s, worst 10.2 s (5.1 s alone on one core:
+  eight passes whose negotiations all fail before the ninth pin-landing variant routes).
+  So "100 % of orders" is met for every lab; "each in < 1 s" is not met for fa16_1 and
+  the slowest full-adder orders. What is left there is fa16_1's gentle negotiation itself,
+  which settles in about one run in five.
+- Every reference cell's script now says `router negotiated` (ha_1 and the six M3 cells
+  said `maze`): isohi_1, isolo_1 and lsdn_1 come out byte-identical; ha_1, lsiso_1, lsup_1
+  and lsup_2 were re-routed, signed off (`gatelabs signoff`: Magic 0 and kit deck 0 between
+  taps, in the array and, for the M3 cells, beside kit rows; LVS unique; abutment screen 0
+  of 7136 junctions), re-characterized at the nine corners, and their grader cases pass
+  (ha_1's m1_spacing island moved beside the new met1 wire at x 4.05-4.19).

@@ -30,7 +30,7 @@ examples: [docs/format.md](../../docs/format.md)):
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
-Write the router script: `router maze`, an `order`, and `cost`, `block` or `fixed` lines
+Write the router script: `router negotiated` (nets negotiate shared space, so any `order` routes; `maze` and `track` are the order-dependent alternatives), an `order`, and `cost`, `block` or `fixed` lines
 where the router needs help. Mind which gates take SUM: the feedback pfet, the TG pfet and the COUT pull-down;
 a gate left floating still passes DRC but fails LVS. Save the two files as `ha_1.sym` and `ha_1.route` in one folder and look
 at the result with `gatelabs build <folder>`. A `.mag` or `.gds` is accepted too (pins on

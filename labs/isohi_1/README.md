@@ -24,7 +24,7 @@ examples: [docs/format.md](../../docs/format.md)):
 - `skeleton.route`: no `router` line, so nothing is wired: it builds with contacts,
   rails, the supply stubs on the middle rail and pin labels, and fails LVS.
 
-Write the router script (`router maze`, an `order`, and `cost`, `block` or `fixed`
+Write the router script (`router negotiated`, which routes any `order`; an `order`, and `cost`, `block` or `fixed`
 lines where needed), save the files as `isohi_1.sym` and `isohi_1.route` in one folder and
 look at the result with `gatelabs build <folder>`.
 
