@@ -35,14 +35,7 @@ fn all_corners_7x7_benchmark() {
         let violations = liberty_support::transition_violations(&liberty_support::read_back(library));
         assert!(violations.is_empty(), "{violations:?}");
         let name = library.file_stem().unwrap().to_str().unwrap();
-        for program in ["sta", "openroad"] {
-            let text = support::read_with(program, library, name, &dir);
-            assert!(
-                support::complaints_about(&text, name).is_empty(),
-                "{program} on {name}:\n{text}"
-            );
-            assert!(text.contains("CELLS 3"), "{program} on {name}:\n{text}");
-        }
+        support::assert_sta_and_openroad_read_cleanly(library, name, 3);
     }
     let tt = Corner::typical();
     let library = dir.join("lib").join(tt.library_file_name());

@@ -93,23 +93,7 @@ fn opensta_and_openroad_read_the_library_and_time_a_netlist() {
     let f = fixture();
     let name = Corner::typical().library_name();
     let dir = f.library.parent().unwrap();
-    for program in ["sta", "openroad"] {
-        let text = support::read_with(program, &f.library, &name, dir);
-        let complaints = [
-            support::complaints_about(&text, &name),
-            support::complaints_about(&text, f.library.to_str().unwrap()),
-        ]
-        .concat();
-        assert!(
-            complaints.is_empty(),
-            "{program}:\n{}",
-            complaints.join("\n")
-        );
-        assert!(
-            text.contains("CELLS 3"),
-            "{program} did not load the cells:\n{text}"
-        );
-    }
+    support::assert_sta_and_openroad_read_cleanly(&f.library, &name, 3);
     std::fs::write(
         dir.join("chain.v"),
         "module chain (a, b, s, y);\n input a, b, s;\n output y;\n wire n1, n2;\n\

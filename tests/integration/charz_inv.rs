@@ -119,23 +119,7 @@ fn kit_cdl_m_cards_simulate_like_the_spice_x_devices() {
 fn opensta_and_openroad_read_the_library_without_complaint() {
     let f = fixture();
     let name = Corner::typical().library_name();
-    for program in ["sta", "openroad"] {
-        let text = support::read_with(program, &f.library, &name, f.library.parent().unwrap());
-        let complaints = [
-            support::complaints_about(&text, &name),
-            support::complaints_about(&text, f.library.to_str().unwrap()),
-        ]
-        .concat();
-        assert!(
-            complaints.is_empty(),
-            "{program}:\n{}",
-            complaints.join("\n")
-        );
-        assert!(
-            text.contains("CELLS 1"),
-            "{program} did not load the cell:\n{text}"
-        );
-    }
+    support::assert_sta_and_openroad_read_cleanly(&f.library, &name, 1);
 }
 
 /// The interpolation check is specified for production (7x7) tables; a 3x3 grid is too coarse

@@ -78,3 +78,18 @@ pub fn read_with(program: &str, library: &Path, library_name: &str, dir: &Path) 
     assert!(!run.timed_out, "{program} timed out");
     run.text()
 }
+
+/// Both OpenSTA and OpenROAD read `library` (in its own folder) without a warning or error
+/// naming it, and hold `cells` cells of it.
+pub fn assert_sta_and_openroad_read_cleanly(library: &Path, library_name: &str, cells: usize) {
+    for program in ["sta", "openroad"] {
+        let text = read_with(program, library, library_name, library.parent().unwrap());
+        let complaints = [
+            complaints_about(&text, library_name),
+            complaints_about(&text, library.to_str().unwrap()),
+        ]
+        .concat();
+        assert!(complaints.is_empty(), "{program}:\n{}", complaints.join("\n"));
+        assert!(text.contains(&format!("CELLS {cells}")), "{program} did not load {cells} cells:\n{text}");
+    }
+}
