@@ -21,12 +21,12 @@ fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.20 x 0.40 um met1 island 0.10 um right of the met1 wire at x 4.05-4.19
-# (y 1.12-2.28): met1 spacing (m1.2 is 0.14 um).
+# A 0.40 x 0.20 um met1 island 0.10 um left of B's met1 wire at x 1.65-1.79
+# (y 0.61-1.60), at least 0.24 um from every other met1: met1 spacing (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [4.29, 1.60, 4.49, 2.00] }]
+edits = [{ op = "add", layer = [68, 20], box = [1.15, 0.97, 1.55, 1.17] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }

@@ -24,8 +24,10 @@ program instead of 31 (all targets after a library change: 399 s -> 144 s on two
 grader cases of every lab share one parallel pool; KLayout checks a submission's placements in
 one process (`scripts/signoff/klayout_drc_many.rb`); the abutment array is checked by the kit
 deck hierarchically, beside Magic (signoff_abut 390 s -> 208 s); a damaged chain simulates only its
-first corner (tt rejects it); and the block flows run two at a time. Measured with `taskset -c 0,1` on a
-shared machine: see the stage times CI prints.
+first corner (tt rejects it); and the block flows run two at a time. A fresh clone's
+`CI=true bash .ci/run` pinned to two cores (`taskset -c 0,1`), with other jobs on the machine's
+six other cores, then took 2698 s (45 min): build 247 s, integration tests 1523 s, cells 8 s,
+block flows 766 s (nine flows, two at a time). See the stage times CI prints.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make block` (the OpenROAD block), `make temps` (each cell's Liberty at

@@ -15,7 +15,7 @@ checked at ss -40 C.
 | cell | devices | sites | goal | worst delay tt / ss (ns) | swing |
 |---|---|---|---|---|---|
 | xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.35 / 0.50 (A->XN rise / B->X rise; 0.36 / 0.51 with the maze routing, 0.35 / 0.92 before the ss -40 C fix) | full at both corners |
-| ha_1 | 12 | 11 | <= 10 (missed: the 10-site redraw below was not taken) | 0.35 / 0.52 (A->SUM fall; 0.35 / 0.51 with the maze routing) | full at both corners |
+| ha_1 | 12 | 11 | <= 10 (missed: the 10-site redraw below was not taken) | 0.34 / 0.51 (A->SUM fall; 0.35 / 0.51 with the earlier maze routing) | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
 | fa16_1 | 18 (15 + the A.B stack on H + a second finger of the H inverter's pfet) | 16 | <= 16 | 0.67 / 0.97 (A->SUM rise; 0.70 / 1.03 before the 0.68 um pfet stack); characterizes at all nine corners (see "fa16_1 at ss -40 C" below) | full at tt 27 C and ss 125 C (grader sim) |
 | fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 | not characterized yet | full at both corners (grader sim) |
@@ -119,9 +119,9 @@ Fixes, with their cost:
 **Open defect, ha_1 COUT at the slowest input slew.** COUT follows A through the TG pfet
 until the pull-down takes over, so its fall transition tracks A's slew. At 1.5 ns input
 slew and the smallest load it exceeds max_transition 1.5 ns: in the regenerated
-libraries 1.61 (tt 27 C), 1.59-1.63 (tt 125 / -40 C), 1.79-1.91 (ss), after the re-route by
+libraries 1.59 (tt 27 C), 1.58-1.61 (tt 125 / -40 C), 1.78-1.89 (ss), after the re-route by
 the negotiated router (1.60, 1.59-1.62 and 1.79-1.90 with the maze routing); the ff corners are
-below (1.46-1.48; they were 1.49-1.52 as first drawn, and tt 27 C was 1.63).
+below (1.45-1.47; they were 1.49-1.52 as first drawn, and tt 27 C was 1.63).
 `tests/integration/views_libs.rs` (`every_library_reads_back_in_liberty_db_with_the_kits_structure`)
 reports it; the libraries as first committed had the same excess (values above). A fix needs COUT restored
 by a driven stage (e.g. an inverter pair, or a static carry) instead of a pass output.

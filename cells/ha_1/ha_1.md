@@ -14,8 +14,8 @@ Half adder, SUM = A xor B, COUT = A.B.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01268 | 0.01273 |
-| B | input | 0.00973 | 0.00967 |
+| A | input | 0.01214 | 0.01218 |
+| B | input | 0.00929 | 0.00923 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
@@ -24,14 +24,14 @@ Leakage (average over input states): 0.0234 nW at tt_027C_1v80, 0.0767 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.232 / 0.240 | 0.177 / 0.263 | -0.0150 / 0.0240 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.367 / 0.352 | 0.253 / 0.377 | -0.0112 / 0.0196 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.231 / 0.310 | 0.177 / 0.077 | -0.0117 / 0.0257 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.370 / 0.457 | 0.253 / 0.120 | -0.0086 / 0.0210 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.313 / 0.349 | 0.262 / 0.120 | 0.0602 / 0.0107 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.448 / 0.516 | 0.367 / 0.228 | 0.0484 / 0.0088 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.334 / 0.329 | 0.262 / 0.121 | 0.0620 / 0.0063 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.475 / 0.483 | 0.367 / 0.229 | 0.0496 / 0.0052 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.224 / 0.230 | 0.177 / 0.254 | -0.0153 / 0.0222 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.354 / 0.338 | 0.253 / 0.362 | -0.0114 / 0.0181 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.225 / 0.299 | 0.177 / 0.075 | -0.0117 / 0.0236 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.359 / 0.439 | 0.253 / 0.118 | -0.0086 / 0.0191 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.307 / 0.342 | 0.255 / 0.116 | 0.0582 / 0.0105 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.438 / 0.506 | 0.358 / 0.221 | 0.0466 / 0.0087 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.325 / 0.320 | 0.255 / 0.117 | 0.0598 / 0.0060 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.460 / 0.469 | 0.358 / 0.222 | 0.0477 / 0.0049 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -39,18 +39,18 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.232 / 0.240 | 0.177 / 0.263 |
-| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.367 / 0.352 | 0.253 / 0.377 |
-| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.231 / 0.310 | 0.177 / 0.077 |
-| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.370 / 0.457 | 0.253 / 0.120 |
-| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.313 / 0.349 | 0.262 / 0.117 |
-| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.448 / 0.516 | 0.367 / 0.181 |
-| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.312 / 0.143 | 0.241 / 0.120 |
-| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.445 / 0.240 | 0.337 / 0.228 |
-| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.301 / 0.329 | 0.238 / 0.117 |
-| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.431 / 0.483 | 0.334 / 0.180 |
-| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.334 / 0.142 | 0.262 / 0.121 |
-| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.475 / 0.242 | 0.367 / 0.229 |
+| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.224 / 0.230 | 0.177 / 0.254 |
+| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.354 / 0.338 | 0.253 / 0.362 |
+| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.225 / 0.299 | 0.177 / 0.075 |
+| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.359 / 0.439 | 0.253 / 0.118 |
+| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.307 / 0.342 | 0.255 / 0.113 |
+| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.438 / 0.506 | 0.358 / 0.174 |
+| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.302 / 0.137 | 0.235 / 0.116 |
+| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.428 / 0.230 | 0.329 / 0.221 |
+| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.293 / 0.320 | 0.233 / 0.113 |
+| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.419 / 0.469 | 0.326 / 0.174 |
+| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.325 / 0.138 | 0.255 / 0.117 |
+| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.460 / 0.235 | 0.358 / 0.222 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `SUM = (!A&B)|(A&!B)`, with `!B` a rising A takes SUM from 0 to 1, and with `B` a rising A takes SUM from 1 to 0. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

@@ -412,4 +412,11 @@ taskset -c 2-4`; the three full adders on every 5th of their 5000 sampled orders
   and lsup_2 were re-routed, signed off (`gatelabs signoff`: Magic 0 and kit deck 0 between
   taps, in the array and, for the M3 cells, beside kit rows; LVS unique; abutment screen 0
   of 7136 junctions), re-characterized at the nine corners, and their grader cases pass
-  (ha_1's m1_spacing island moved beside the new met1 wire at x 4.05-4.19).
+  (ha_1's m1_spacing island moved beside a met1 wire of the new routing).
+- ha_1 on the negotiated router in its old order came out 3.7 % slower and 7.4 % worse in
+  PDP in the adder bench (tt 1.8 V 27 C: 340.5 ps, 0.694 fJ against 328.5 ps, 0.646 fJ with
+  `maze`). Five other orders were measured at that point (`gatelabs adders cells/ha_1
+  --points tt_027C_1v80`: 327.8 to 350.5 ps, 0.629 to 0.741 fJ); with XN and SUM first
+  (`order XN SUM COUT B A VPWR VGND`) ha_1 beats its maze routing at every one of the 17
+  sweep points (tt 1.8 V 27 C: 327.8 ps, 0.629 fJ; ss 1.8 V: 411.6 against 414.5 ps), so
+  that is the reference's order now, signed off, re-characterized and graded again.
