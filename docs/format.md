@@ -240,8 +240,9 @@ a round and a shared spot learns a quarter of it as history, so history rather t
 price pushes nets apart. If nets still share after that, the gentle negotiation starts
 again from scratch, up to three times, each time with the nets left sharing routed first
 in every round. `order` only decides which net is routed first within a round: it can
-change the wiring, but not whether a lab cell routes (docs/bench/routers.md: every
-sampled order of every lab skeleton routes). `maze` (Lee/A*) routes the nets
+change the wiring, but rarely whether a lab cell routes (docs/bench/routers.md: every
+order of every lab skeleton of up to 8 nets routes, and all 5000 sampled orders of fa28_1
+and fa28_2; fa16_1 routes 4997 of its 5000). `maze` (Lee/A*) routes the nets
 one after another in `order`; a net blocked by earlier wires rips them up a few times, so
 the order decides whether the cell routes. `track` puts each net on one horizontal track
 with vertical drops. The independent legality checker verifies every router's result

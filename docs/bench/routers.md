@@ -334,29 +334,31 @@ loaded by a CI run and a characterization:
 | three times, still-sharing first (kept) | 100/100 | 0.86 | 0.60 | 29 |
 | six times, still-sharing first | 100/100 | 0.98 | 0.60 | 38 |
 
-A restart on other schedules (growth 110-130 %, a tenth to a half learned) routed all 100
-too and was no faster, so the restarts use the gentle schedule.
+Restarts on other schedules (growth 110, 115, 130 % with a quarter or a tenth learned)
+routed all 100 too; run four at once on one shared core they took 3.77-3.87 s an order,
+about 0.95 s each alone, so no gain showed and the restarts use the gentle schedule.
 
 **The bench** on the new code, `cargo bench --bench route_orders`, in two runs side by side
 on a VM also running a pinned two-core CI job: labs of up to 8 nets with every order
 (`ROUTE_ORDERS_PEER_STRIDE=13`: maze and track on every 13th), `RAYON_NUM_THREADS=3
-taskset -c 2-4`; the three full adders on every 5th of their 5000 sampled orders
-(`ROUTE_ORDERS_STRIDE=5 ROUTE_ORDERS_PEER_STRIDE=10`), `RAYON_NUM_THREADS=3 taskset -c 5-7`.
+taskset -c 2-4`; the three full adders on all 5000 of their sampled orders, maze and track
+on every 50th (`ROUTE_ORDERS_PEER_STRIDE=50`), `RAYON_NUM_THREADS=4 taskset -c 4-7` (a run
+on every 5th, three threads, had routed 1000 of 1000 for each).
 
 | lab | nets | orders tried | router | legal | mean wirelength um | mean vias | mean ms/order | worst ms | time vs maze |
 |---|---|---|---|---|---|---|---|---|---|
 | cplsum_1 | 8 | 40320 | negotiated | 40320/40320 (100.0 %) | 27.86 | 8.9 | 12.09 | 73.1 | 0.32 |
 | cplsum_1 | 8 | 3102 | maze | 2445/3102 (78.8 %) | 26.19 | 8.5 | 38.20 | 138.2 | 1.00 |
 | cplsum_1 | 8 | 3102 | track | 0/3102 (0.0 %) | - | - | 19.78 | 40.9 | 0.52 |
-| fa16_1 | 9 | 1000 | negotiated | 1000/1000 (100.0 %) | 53.04 | 21.2 | 1209.78 | 10160.6 | 4.56 |
-| fa16_1 | 9 | 100 | maze | 0/100 (0.0 %) | - | - | 265.39 | 463.7 | 1.00 |
-| fa16_1 | 9 | 100 | track | 0/100 (0.0 %) | - | - | 30.21 | 57.3 | 0.11 |
-| fa28_1 | 13 | 1000 | negotiated | 1000/1000 (100.0 %) | 63.80 | 24.2 | 285.08 | 2069.9 | 1.98 |
-| fa28_1 | 13 | 100 | maze | 0/100 (0.0 %) | - | - | 144.07 | 198.5 | 1.00 |
-| fa28_1 | 13 | 100 | track | 0/100 (0.0 %) | - | - | 32.43 | 76.4 | 0.23 |
-| fa28_2 | 13 | 1000 | negotiated | 1000/1000 (100.0 %) | 66.98 | 24.1 | 230.01 | 2714.6 | 1.37 |
-| fa28_2 | 13 | 100 | maze | 0/100 (0.0 %) | - | - | 167.90 | 222.6 | 1.00 |
-| fa28_2 | 13 | 100 | track | 0/100 (0.0 %) | - | - | 38.60 | 78.4 | 0.23 |
+| fa16_1 | 9 | 5000 | negotiated | 4997/5000 (99.9 %) | 53.09 | 21.3 | 638.08 | 7811.4 | 4.99 |
+| fa16_1 | 9 | 100 | maze | 0/100 (0.0 %) | - | - | 127.79 | 164.0 | 1.00 |
+| fa16_1 | 9 | 100 | track | 0/100 (0.0 %) | - | - | 10.27 | 19.7 | 0.08 |
+| fa28_1 | 13 | 5000 | negotiated | 5000/5000 (100.0 %) | 63.75 | 24.1 | 178.73 | 2001.5 | 1.28 |
+| fa28_1 | 13 | 100 | maze | 0/100 (0.0 %) | - | - | 139.47 | 182.4 | 1.00 |
+| fa28_1 | 13 | 100 | track | 0/100 (0.0 %) | - | - | 30.32 | 67.0 | 0.22 |
+| fa28_2 | 13 | 5000 | negotiated | 5000/5000 (100.0 %) | 67.02 | 24.1 | 190.91 | 2046.3 | 1.37 |
+| fa28_2 | 13 | 100 | maze | 0/100 (0.0 %) | - | - | 139.28 | 203.7 | 1.00 |
+| fa28_2 | 13 | 100 | track | 0/100 (0.0 %) | - | - | 30.87 | 53.7 | 0.22 |
 | ha_1 | 7 | 5040 | negotiated | 5040/5040 (100.0 %) | 38.01 | 13.3 | 29.59 | 149.6 | 0.32 |
 | ha_1 | 7 | 388 | maze | 153/388 (39.4 %) | 35.33 | 11.0 | 93.04 | 191.6 | 1.00 |
 | ha_1 | 7 | 388 | track | 0/388 (0.0 %) | - | - | 13.07 | 24.3 | 0.14 |
@@ -395,18 +397,22 @@ taskset -c 2-4`; the three full adders on every 5th of their 5000 sampled orders
 | xnx8_1 | 6 | 56 | track | 0/56 (0.0 %) | - | - | 19.63 | 41.0 | 3.61 |
 
 - Every order of every lab skeleton up to 8 nets routes with the negotiated router (all
-  40320 of cplsum_1, mux2i_1 and xnx2_1, all 5040 of ha_1 and lsiso_1), and every one of
-  the 1000 sampled orders of fa16_1, fa28_1 and fa28_2. The M2 and M3 labs are in the table
-  for the first time with every order. Each routed order passed the independent checker.
+  40320 of cplsum_1, mux2i_1 and xnx2_1, all 5040 of ha_1 and lsiso_1), and all 5000
+  sampled orders of fa28_1 and fa28_2. fa16_1 routes 4997 of its 5000: `COUT VPWR HN H SUM
+  A VGND CIN B`, `COUT HN H SUM CIN VGND A B VPWR` and `HN VGND COUT CIN SUM H VPWR A B`
+  end with COUT and HN still sharing in every pass. Ten restarts instead of three routed
+  two of the three, at 13-14 s each, and not the third, so three stay. The M2 and M3 labs
+  are in the table for the first time with every order. Each routed order passed the
+  independent checker.
 - Wirelength is unchanged where nothing needed a restart (mux2i_1 23.44, xnx2_1 42.63,
-  fa28_1 63.80 um, as in part d); fa16_1's mean is 53.04 um (53.33 over its 93 before).
+  fa28_1 63.75 um, as in part d); fa16_1's mean is 53.09 um (53.33 over its 93 of 100 before).
 - Time: every lab up to 8 nets routes each order in under 0.4 s (worst mux2i_1, 382 ms,
-  three threads under load); fa28_1 and fa28_2 take 0.29 and 0.23 s on average, worst 2.1
-  and 2.7 s. fa16_1 is the exception: mean 1.2 s, worst 10.2 s (5.1 s alone on one core:
-  eight passes whose negotiations all fail before the ninth pin-landing variant routes).
-  So "100 % of orders" is met for every lab; "each in < 1 s" is not met for fa16_1 and
-  the slowest full-adder orders. What is left there is fa16_1's gentle negotiation itself,
-  which settles in about one run in five.
+  three threads under load); fa28_1 and fa28_2 take 0.18 and 0.19 s on average, worst 2.0
+  s. fa16_1 is the exception: mean 0.64 s, worst 7.8 s (its slowest order of the 1000-order
+  run took 5.1 s alone on one core: eight passes whose negotiations all fail before the ninth
+  pin-landing variant routes). So "100 % of orders" is met for every lab but fa16_1 (99.94
+  %), and "each in < 1 s" is not met for fa16_1 and the slowest full-adder orders. What is
+  left there is fa16_1's gentle negotiation itself, which settles in about one run in five.
 - Every reference cell's script now says `router negotiated` (ha_1 and the six M3 cells
   said `maze`): isohi_1, isolo_1 and lsdn_1 come out byte-identical; ha_1, lsiso_1, lsup_1
   and lsup_2 were re-routed, signed off (`gatelabs signoff`: Magic 0 and kit deck 0 between
