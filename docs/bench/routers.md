@@ -421,7 +421,7 @@ on every 5th, three threads, had routed 1000 of 1000 for each).
   (ha_1's m1_spacing island moved beside a met1 wire of the new routing).
 - ha_1 on the negotiated router in its old order came out 3.7 % slower and 7.4 % worse in
   PDP in the adder bench (tt 1.8 V 27 C: 340.5 ps, 0.694 fJ against 328.5 ps, 0.646 fJ with
-  `maze`). Five other orders were measured at that point (`gatelabs adders cells/ha_1
+  `maze`). Eight other orders (and the old order at `met1=1`) were measured at that point (`gatelabs adders cells/ha_1
   --points tt_027C_1v80`: 327.8 to 350.5 ps, 0.629 to 0.741 fJ); with XN and SUM first
   (`order XN SUM COUT B A VPWR VGND`) ha_1 beats its maze routing at every one of the 17
   sweep points (tt 1.8 V 27 C: 327.8 ps, 0.629 fJ; ss 1.8 V: 411.6 against 414.5 ps), so
