@@ -89,25 +89,22 @@ pub(crate) fn negotiate(
         learned: 100,
         pads_by_sharing: false,
     };
-    let failures = negotiate_on(problem, state, nets, steep);
-    if !only_sharing(&failures) {
-        // Done, or blocked by hard shapes alone: sharing cannot help.
-        return failures;
-    }
-    for &net in nets {
-        state.rip_up(net);
-    }
+    let mut failures = negotiate_on(problem, state, nets, steep);
+    // Where it still shares: the gentle schedule, then the restarts, each from scratch
+    // with the nets left sharing moved to the front (the sort is stable, so the rest keep
+    // the script's order).
     let mut order = nets.to_vec();
-    let mut failures = negotiate_on(problem, state, &order, GENTLE);
-    for _ in 0..RESTARTS {
+    for run in 0..=RESTARTS {
         if !only_sharing(&failures) {
+            // Done, or blocked by hard shapes alone: sharing cannot help.
             break;
         }
         for &net in nets {
             state.rip_up(net);
         }
-        // The nets still sharing first; the sort is stable, so the rest keep their order.
-        order.sort_by_key(|&n| !failures.iter().any(|f| f.net == n));
+        if run > 0 {
+            order.sort_by_key(|&n| !failures.iter().any(|f| f.net == n));
+        }
         failures = negotiate_on(problem, state, &order, GENTLE);
     }
     failures
@@ -148,11 +145,12 @@ fn negotiate_on(
             break;
         }
         let sharing = state.shared();
-        // Only the nets still sharing go round again.
-        todo = (0..problem.nets.len())
+        // Only the nets still sharing go round again (only negotiating nets can share).
+        todo = nets
+            .iter()
+            .copied()
             .filter(|&n| !sharing.with[n].is_empty())
             .collect();
-        todo.sort_by_key(|n| nets.iter().position(|m| m == n));
         if todo.is_empty() {
             break;
         }
