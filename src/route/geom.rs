@@ -197,15 +197,17 @@ pub(crate) struct Entry {
     pub fixed: bool,
 }
 
-/// Uniform buckets over the routing area; shapes outside it land in the edge buckets, and
-/// queries clamp the same way, so nothing is missed.
+/// Uniform buckets over the routing area, one set per layer; shapes outside it land in
+/// the edge buckets, and queries clamp the same way, so nothing is missed.
 pub(crate) struct SpacingIndex {
     origin: (i64, i64),
     bucket: i64,
     cols: usize,
     rows: usize,
-    buckets: Vec<Vec<u32>>,
-    entries: Vec<Entry>,
+    /// Per layer (in [`layer_slot`] order) and bucket, the entries on that layer reaching
+    /// into the bucket, stored inline so a query reads them in a row and meets only its
+    /// own layer (an entry spanning several buckets is stored in each).
+    buckets: [Vec<Vec<Entry>>; 3],
     spaces: [i64; 3],
 }
 
@@ -236,8 +238,7 @@ impl SpacingIndex {
             bucket,
             cols,
             rows,
-            buckets: vec![Vec::new(); cols * rows],
-            entries: Vec::new(),
+            buckets: std::array::from_fn(|_| vec![Vec::new(); cols * rows]),
             spaces: [rules.li_space, rules.mcon_space, rules.met1_space],
         }
     }
@@ -254,49 +255,56 @@ impl SpacingIndex {
         )
     }
 
+    /// The buckets `r` reaches into, as indices into any layer's `buckets`.
+    fn buckets_under(&self, r: &Rect) -> impl Iterator<Item = usize> {
+        let (c0, c1, r0, r1) = self.bucket_span(r);
+        let cols = self.cols;
+        (r0..=r1).flat_map(move |row| (c0..=c1).map(move |col| row * cols + col))
+    }
+
     pub fn insert(&mut self, entry: Entry) {
-        let id = self.entries.len() as u32;
-        let (c0, c1, r0, r1) = self.bucket_span(&entry.shape.rect);
-        for row in r0..=r1 {
-            for col in c0..=c1 {
-                self.buckets[row * self.cols + col].push(id);
+        let slot = layer_slot(entry.shape.layer);
+        for b in self.buckets_under(&entry.shape.rect) {
+            self.buckets[slot][b].push(entry);
+        }
+    }
+
+    /// Removes the routed wires (not the fixed shapes) of `net`, which must all be among
+    /// `shapes`: only the buckets those reach into are visited, instead of rebuilding.
+    pub fn remove_wires(&mut self, net: usize, shapes: &[Shape]) {
+        for s in shapes {
+            let slot = layer_slot(s.layer);
+            for b in self.buckets_under(&s.rect) {
+                self.buckets[slot][b].retain(|e| e.fixed || e.shape.net != Some(net));
             }
         }
-        self.entries.push(entry);
     }
 
-    /// Whether `rect` drawn on `layer` by `net` would break spacing with `e`. Other nets
-    /// and blockages always count; mcons of the same net count too (ct.2 has no same-net
-    /// exemption) unless they are the very same cut.
-    fn conflicts(&self, e: &Entry, layer: ShapeLayer, rect: &Rect, net: usize) -> bool {
-        if e.shape.layer != layer {
-            return false;
-        }
+    /// Whether `rect` drawn on the layer of `e` by `net` would break spacing with `e`.
+    /// Other nets and blockages always count; mcons of the same net count too (ct.2 has
+    /// no same-net exemption) unless they are the very same cut.
+    fn conflicts(&self, e: &Entry, slot: usize, rect: &Rect, net: usize) -> bool {
         let same_net = e.shape.net == Some(net);
-        if same_net && (layer != ShapeLayer::Mcon || e.shape.rect == *rect) {
+        if same_net && (e.shape.layer != ShapeLayer::Mcon || e.shape.rect == *rect) {
             return false;
         }
-        !rect.is_spaced(&e.shape.rect, self.spaces[layer_slot(layer)])
+        !rect.is_spaced(&e.shape.rect, self.spaces[slot])
     }
 
-    /// Calls `found` with the id and entry of every shape `rect` would conflict with
-    /// (an entry spanning several buckets may be reported more than once).
+    /// Calls `found` with every entry `rect` would conflict with (an entry spanning
+    /// several buckets may be reported more than once, in no promised order).
     pub fn for_each_conflict(
         &self,
         layer: ShapeLayer,
         rect: &Rect,
         net: usize,
-        mut found: impl FnMut(u32, &Entry),
+        mut found: impl FnMut(&Entry),
     ) {
-        let reach = rect.expand(self.spaces[layer_slot(layer)]);
-        let (c0, c1, r0, r1) = self.bucket_span(&reach);
-        for row in r0..=r1 {
-            for col in c0..=c1 {
-                for &id in &self.buckets[row * self.cols + col] {
-                    let e = &self.entries[id as usize];
-                    if self.conflicts(e, layer, rect, net) {
-                        found(id, e);
-                    }
+        let slot = layer_slot(layer);
+        for b in self.buckets_under(&rect.expand(self.spaces[slot])) {
+            for e in &self.buckets[slot][b] {
+                if self.conflicts(e, slot, rect, net) {
+                    found(e);
                 }
             }
         }
@@ -310,15 +318,11 @@ impl SpacingIndex {
         net: usize,
         counts: impl Fn(&Entry) -> bool,
     ) -> bool {
-        let reach = rect.expand(self.spaces[layer_slot(layer)]);
-        let (c0, c1, r0, r1) = self.bucket_span(&reach);
-        (r0..=r1).all(|row| {
-            (c0..=c1).all(|col| {
-                self.buckets[row * self.cols + col].iter().all(|&id| {
-                    let e = &self.entries[id as usize];
-                    !(counts(e) && self.conflicts(e, layer, rect, net))
-                })
-            })
+        let slot = layer_slot(layer);
+        self.buckets_under(&rect.expand(self.spaces[slot])).all(|b| {
+            self.buckets[slot][b]
+                .iter()
+                .all(|e| !(counts(e) && self.conflicts(e, slot, rect, net)))
         })
     }
 }
@@ -367,5 +371,26 @@ mod tests {
         assert!(clear(ShapeLayer::Li1, Rect::new(12000, 1200, 12170, 1370), 1));
         assert!(clear(ShapeLayer::Met1, Rect::new(12000, 1200, 12170, 1370), 0));
         assert!(clear(ShapeLayer::Li1, Rect::new(12000, 1340, 12170, 1510), 0));
+    }
+
+    #[test]
+    fn removing_wires_keeps_fixed_shapes_and_other_nets() {
+        let grid = Grid::uniform(40, 40, 340, 240);
+        let rules = WireRules::sky130();
+        let mut index = SpacingIndex::new(&grid, &rules);
+        let shape = |x0, net| Shape {
+            layer: ShapeLayer::Li1,
+            rect: Rect::new(x0, 1000, x0 + 3000, 1170),
+            net: Some(net),
+        };
+        let (pin, wire, other) = (shape(0, 1), shape(5000, 1), shape(10000, 2));
+        for (s, fixed) in [(pin, true), (wire, false), (other, false)] {
+            index.insert(Entry { shape: s, fixed });
+        }
+        index.remove_wires(1, &[wire]);
+        let blocked = |s: Shape| !index.is_clear(ShapeLayer::Li1, &s.rect, 0, |_| true);
+        assert!(blocked(pin));
+        assert!(!blocked(wire));
+        assert!(blocked(other));
     }
 }

@@ -20,32 +20,37 @@ pub(crate) type NetBits = u128;
 pub(crate) const MAX_NETS: usize = NetBits::BITS as usize;
 
 pub(crate) struct NetsNear {
-    grid: Grid,
+    nx: usize,
     rules: WireRules,
-    /// Per kind and node, what the element draws (none where it has no room).
-    elements: [Vec<Option<(ShapeLayer, Rect)>>; KINDS],
+    /// Per kind, the x extents `(x0, x1)` of its elements by column and their y extents
+    /// by row: the element at `(ix, iy)` exists where both lists reach that far
+    /// (segments need a neighbour) and draws the product of the two.
+    extents: [(Vec<(i64, i64)>, Vec<(i64, i64)>); KINDS],
     near: [Vec<NetBits>; KINDS],
 }
 
 impl NetsNear {
     pub fn new(grid: &Grid, rules: &WireRules) -> NetsNear {
         let nodes = grid.nx() * grid.ny();
-        let elements = std::array::from_fn(|kind| {
-            (0..nodes)
-                .map(|i| Self::element(grid, rules, kind, (i % grid.nx(), i / grid.nx())))
-                .collect()
+        // An element's x extent depends on its column alone and its y extent on its row
+        // alone, so the first row and column give them all.
+        let extents = std::array::from_fn(|kind| {
+            let element = |at| Self::element(grid, rules, kind, at);
+            let xs = (0..grid.nx()).map_while(|ix| element((ix, 0)).map(|r| (r.x0, r.x1)));
+            let ys = (0..grid.ny()).map_while(|iy| element((0, iy)).map(|r| (r.y0, r.y1)));
+            (xs.collect(), ys.collect())
         });
         NetsNear {
-            grid: grid.clone(),
+            nx: grid.nx(),
             rules: *rules,
-            elements,
+            extents,
             near: std::array::from_fn(|_| vec![0; nodes]),
         }
     }
 
-    /// The shape element `kind` draws at `at`, if it exists there (segments need a
-    /// neighbour).
-    fn element(grid: &Grid, rules: &WireRules, kind: usize, at: At) -> Option<(ShapeLayer, Rect)> {
+    /// The rectangle element `kind` draws at `at`, if it exists there (segments need a
+    /// neighbour); its layer is the one [`NetsNear::kinds_on`] lists it under.
+    fn element(grid: &Grid, rules: &WireRules, kind: usize, at: At) -> Option<Rect> {
         let (nx, ny) = (grid.nx(), grid.ny());
         if kind < LAND {
             let layer = if kind < 2 { RLayer::Li1 } else { RLayer::Met1 };
@@ -53,40 +58,43 @@ impl NetsNear {
             if next.0 >= nx || next.1 >= ny {
                 return None;
             }
-            let rect = grid.run_rect(rules, layer, at, next);
-            return Some((layer.shape_layer(), rect));
+            return Some(grid.run_rect(rules, layer, at, next));
         }
         let shapes = grid.via_shapes(rules, at, kind != PAD_ALONG_Y, 0);
-        let s = shapes[(kind - LAND).min(2)];
-        Some((s.layer, s.rect))
+        Some(shapes[(kind - LAND).min(2)].rect)
     }
 
-    /// Index range of the coordinates in `v` within `lo..=hi`, widened by one below so a
-    /// segment starting at the previous node is included.
-    fn span(v: &[i64], lo: i64, hi: i64) -> std::ops::Range<usize> {
-        let start = v.partition_point(|&c| c < lo).saturating_sub(1);
-        let end = v.partition_point(|&c| c <= hi);
-        start..end
+    /// The element kinds drawn on `layer`: only they can come too close to its shapes.
+    fn kinds_on(layer: ShapeLayer) -> &'static [usize] {
+        match layer {
+            ShapeLayer::Li1 => &[0, 1, LAND],
+            ShapeLayer::Mcon => &[CUT],
+            ShapeLayer::Met1 => &[2, 3, PAD_ALONG_X, PAD_ALONG_Y],
+        }
+    }
+
+    /// Indices of the `extents` closer than `space` to `lo..hi` on their axis. The grid's
+    /// coordinates are sorted, so both ends of the extents grow with the index and the
+    /// answer is one range.
+    fn closer(extents: &[(i64, i64)], lo: i64, hi: i64, space: i64) -> std::ops::Range<usize> {
+        let start = extents.partition_point(|e| e.1 <= lo - space);
+        let end = extents.partition_point(|e| e.0 < hi + space);
+        start..end.max(start)
     }
 
     /// Records that `net` drew `shape`.
     pub fn add(&mut self, net: usize, shape: &Shape) {
-        let r = &self.rules;
-        let space = r.space(shape.layer);
-        // Farthest an element reaches from its node: half a pad's length or a wire's width.
-        let half = (r.mcon_size / 2 + r.met1_encl_mcon_end).max(r.li_width.max(r.met1_width));
-        let reach = space + half;
-        let xs = Self::span(&self.grid.xs, shape.rect.x0 - reach, shape.rect.x1 + reach);
-        let ys = Self::span(&self.grid.ys, shape.rect.y0 - reach, shape.rect.y1 + reach);
+        let space = self.rules.space(shape.layer);
+        let r = &shape.rect;
         let bit: NetBits = 1 << net;
-        for iy in ys {
-            for ix in xs.clone() {
-                let i = iy * self.grid.nx() + ix;
-                for kind in 0..KINDS {
-                    let Some((layer, rect)) = self.elements[kind][i] else { continue };
-                    if layer == shape.layer && !rect.is_spaced(&shape.rect, space) {
-                        self.near[kind][i] |= bit;
-                    }
+        for &kind in Self::kinds_on(shape.layer) {
+            // Too close means closer than `space` on both axes (see `Rect::is_spaced`).
+            let (xs, ys) = &self.extents[kind];
+            let cols = Self::closer(xs, r.x0, r.x1, space);
+            for iy in Self::closer(ys, r.y0, r.y1, space) {
+                let row = iy * self.nx;
+                for bits in &mut self.near[kind][row + cols.start..row + cols.end] {
+                    *bits |= bit;
                 }
             }
         }
@@ -104,12 +112,12 @@ impl NetsNear {
     pub fn near_segment(&self, layer: RLayer, a: At, b: At, net: usize) -> u32 {
         let low = a.min(b);
         let kind = layer as usize * 2 + usize::from(a.0 == b.0);
-        self.others(self.near[kind][low.1 * self.grid.nx() + low.0], net)
+        self.others(self.near[kind][low.1 * self.nx + low.0], net)
     }
 
     /// Other nets near a via at `at` with its pad along x or y.
     pub fn near_via(&self, at: At, pad_along_x: bool, net: usize) -> u32 {
-        let i = at.1 * self.grid.nx() + at.0;
+        let i = at.1 * self.nx + at.0;
         let pad = if pad_along_x { PAD_ALONG_X } else { PAD_ALONG_Y };
         self.others(self.near[LAND][i] | self.near[CUT][i] | self.near[pad][i], net)
     }
@@ -130,7 +138,7 @@ mod tests {
     fn counted(index: &SpacingIndex, shapes: &[Shape], net: usize) -> u32 {
         let mut others = Vec::new();
         for s in shapes {
-            index.for_each_conflict(s.layer, &s.rect, net, |_, e| {
+            index.for_each_conflict(s.layer, &s.rect, net, |e| {
                 others.extend(e.shape.net.filter(|&o| o != net && !others.contains(&o)));
             });
         }

@@ -1,5 +1,6 @@
 //! The routing state shared by all routers: the wires committed so far for each net, and
-//! the spacing index over them and the problem's fixed shapes. While nets negotiate
+//! the spacing indexes over the problem's fixed shapes (built once) and over those wires
+//! (updated as nets are committed and ripped up). While nets negotiate
 //! (see [`super::negotiate`]) it also holds their sharing costs, and the wires of
 //! negotiating nets stop blocking each other: they only cost.
 
@@ -121,28 +122,32 @@ struct Routed {
     vias: usize,
 }
 
-/// Committed wires and the spacing index the routers query.
+/// Committed wires and the spacing indexes the routers query.
 pub struct RouteState {
     grid: Grid,
     rules: WireRules,
-    fixed: Vec<Shape>,
-    index: SpacingIndex,
+    /// The problem's fixed shapes (pins, blockages), which never move.
+    fixed: SpacingIndex,
+    /// Every committed wire; a query asks both indexes.
+    wires: SpacingIndex,
     routes: Vec<Option<Routed>>,
     congestion: Option<Congestion>,
 }
 
 impl RouteState {
     pub fn new(problem: &Problem) -> RouteState {
-        let mut state = RouteState {
+        let mut fixed = SpacingIndex::new(&problem.grid, &problem.rules);
+        for &shape in &problem.fixed {
+            fixed.insert(Entry { shape, fixed: true });
+        }
+        RouteState {
             grid: problem.grid.clone(),
             rules: problem.rules,
-            fixed: problem.fixed.clone(),
-            index: SpacingIndex::new(&problem.grid, &problem.rules),
+            fixed,
+            wires: SpacingIndex::new(&problem.grid, &problem.rules),
             routes: (0..problem.nets.len()).map(|_| None).collect(),
             congestion: None,
-        };
-        state.rebuild_index();
-        state
+        }
     }
 
     pub fn is_routed(&self, net: usize) -> bool {
@@ -151,40 +156,12 @@ impl RouteState {
 
     /// Removes a net's wires, freeing their space for others.
     pub fn rip_up(&mut self, net: usize) {
-        if self.routes[net].take().is_some() {
-            self.rebuild_index();
-            if let Some(near) = self.congestion.as_mut().and_then(|c| c.near.as_mut()) {
+        let Some(routed) = self.routes[net].take() else { return };
+        self.wires.remove_wires(net, &routed.shapes);
+        if let Some(c) = self.congestion.as_mut().filter(|c| c.soft[net]) {
+            c.soft_index.remove_wires(net, &routed.shapes);
+            if let Some(near) = &mut c.near {
                 near.remove(net);
-            }
-        }
-    }
-
-    fn rebuild_index(&mut self) {
-        self.index = SpacingIndex::new(&self.grid, &self.rules);
-        for &shape in &self.fixed {
-            self.index.insert(Entry { shape, fixed: true });
-        }
-        for routed in self.routes.iter().flatten() {
-            for &shape in &routed.shapes {
-                self.index.insert(Entry {
-                    shape,
-                    fixed: false,
-                });
-            }
-        }
-        self.rebuild_soft_index();
-    }
-
-    fn rebuild_soft_index(&mut self) {
-        let Some(c) = &mut self.congestion else { return };
-        c.soft_index = SpacingIndex::new(&self.grid, &self.rules);
-        for (net, routed) in self.routes.iter().enumerate() {
-            let Some(routed) = routed.as_ref().filter(|_| c.soft[net]) else { continue };
-            for &shape in &routed.shapes {
-                c.soft_index.insert(Entry {
-                    shape,
-                    fixed: false,
-                });
             }
         }
     }
@@ -244,7 +221,9 @@ impl RouteState {
     }
 
     fn clear_rect(&self, layer: ShapeLayer, rect: &Rect, net: usize) -> bool {
-        self.index.is_clear(layer, rect, net, |e| self.blocks(e))
+        // Fixed shapes block every net, negotiating or not.
+        self.fixed.is_clear(layer, rect, net, |_| true)
+            && self.wires.is_clear(layer, rect, net, |e| self.blocks(e))
     }
 
     /// Starts a negotiation among the nets marked in `soft`, at `present` per shared
@@ -252,27 +231,30 @@ impl RouteState {
     pub(crate) fn start_negotiation(&mut self, soft: Vec<bool>, present: u64, pads_by_sharing: bool) {
         let nodes = self.grid.nx() * self.grid.ny();
         let nets = soft.len();
+        let mut soft_index = SpacingIndex::new(&self.grid, &self.rules);
+        let mut near =
+            (self.routes.len() <= MAX_NETS).then(|| NetsNear::new(&self.grid, &self.rules));
+        for (net, routed) in self.routes.iter().enumerate() {
+            let Some(routed) = routed.as_ref().filter(|_| soft[net]) else { continue };
+            for &shape in &routed.shapes {
+                soft_index.insert(Entry {
+                    shape,
+                    fixed: false,
+                });
+                if let Some(near) = &mut near {
+                    near.add(net, &shape);
+                }
+            }
+        }
         self.congestion = Some(Congestion {
             soft,
             present,
             history: vec![0; 2 * nodes],
             hard: RefCell::new((0..nets).map(|_| None).collect()),
             pads_by_sharing,
-            soft_index: SpacingIndex::new(&self.grid, &self.rules),
-            near: None,
+            soft_index,
+            near,
         });
-        self.rebuild_soft_index();
-        if self.routes.len() <= MAX_NETS {
-            let mut near = NetsNear::new(&self.grid, &self.rules);
-            let c = self.congestion.as_mut().expect("set above");
-            for (net, routed) in self.routes.iter().enumerate() {
-                let Some(routed) = routed.as_ref().filter(|_| c.soft[net]) else { continue };
-                for shape in &routed.shapes {
-                    near.add(net, shape);
-                }
-            }
-            c.near = Some(near);
-        }
     }
 
     /// Ends the negotiation: every wire blocks every other net again.
@@ -304,7 +286,7 @@ impl RouteState {
         // A plain list: most elements share with nobody, so it never allocates there.
         let mut others: Vec<usize> = Vec::new();
         for (layer, rect) in shapes {
-            c.soft_index.for_each_conflict(*layer, rect, net, |_, e| {
+            c.soft_index.for_each_conflict(*layer, rect, net, |e| {
                 if let Some(other) = e.shape.net.filter(|o| !others.contains(o)) {
                     others.push(other);
                 }
@@ -324,7 +306,7 @@ impl RouteState {
             let Some(routed) = routed else { continue };
             for s in &routed.shapes {
                 let mut hit = false;
-                c.soft_index.for_each_conflict(s.layer, &s.rect, net, |_, e| {
+                c.soft_index.for_each_conflict(s.layer, &s.rect, net, |e| {
                     if let Some(other) = e.shape.net.filter(|&o| o != net) {
                         found.with[net].insert(other);
                         hit = true;
@@ -347,12 +329,15 @@ impl RouteState {
             ShapeLayer::Met1 => &[1],
             ShapeLayer::Mcon => &[0, 1],
         };
+        // The coordinates are sorted, so the nodes inside form one index range per axis.
+        let within = |v: &[i64], lo: i64, hi: i64| {
+            v.partition_point(|&c| c < lo)..v.partition_point(|&c| c <= hi)
+        };
+        let xs = within(&self.grid.xs, s.rect.x0, s.rect.x1);
         let mut slots = Vec::new();
-        for (iy, &y) in self.grid.ys.iter().enumerate() {
-            for (ix, &x) in self.grid.xs.iter().enumerate() {
-                if s.rect.x0 <= x && x <= s.rect.x1 && s.rect.y0 <= y && y <= s.rect.y1 {
-                    slots.extend(layers.iter().map(|l| l * nodes + iy * self.grid.nx() + ix));
-                }
+        for iy in within(&self.grid.ys, s.rect.y0, s.rect.y1) {
+            for ix in xs.clone() {
+                slots.extend(layers.iter().map(|l| l * nodes + iy * self.grid.nx() + ix));
             }
         }
         slots
@@ -423,8 +408,9 @@ impl RouteState {
         net: usize,
         blockers: &mut Blockers,
     ) {
-        self.index
-            .for_each_conflict(layer, rect, net, |_, e| blockers.add(e));
+        for index in [&self.fixed, &self.wires] {
+            index.for_each_conflict(layer, rect, net, |e| blockers.add(e));
+        }
     }
 
     pub(crate) fn collect_run_blockers(
@@ -495,7 +481,7 @@ impl RouteState {
                 shape,
                 fixed: false,
             };
-            self.index.insert(entry);
+            self.wires.insert(entry);
             if let Some(c) = self.congestion.as_mut().filter(|c| c.soft[net]) {
                 c.soft_index.insert(entry);
                 if let Some(near) = &mut c.near {
