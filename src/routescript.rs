@@ -450,10 +450,16 @@ mod tests {
 
     /// Routes a lab skeleton in `order` with the default router, as a student's script would.
     fn route_skeleton(lab: &str, order: &str) -> anyhow::Result<Vec<route::NetReport>> {
+        route_skeleton_layout(lab, order).map(|(reports, _)| reports)
+    }
+
+    /// [`route_skeleton`] with the routed layout.
+    fn route_skeleton_layout(lab: &str, order: &str) -> anyhow::Result<(Vec<route::NetReport>, Layout)> {
         let sym = Path::new(env!("CARGO_MANIFEST_DIR")).join("labs").join(lab).join("skeleton.sym");
         let mut layout = crate::layout::generate(&crate::symbolic::read(&sym)?)?;
         let script = RouteScript { default_router: Some(RouterKind::Negotiated), order: order.split(' ').map(String::from).collect(), ..RouteScript::default() };
-        script.route(&mut layout)
+        let reports = script.route(&mut layout)?;
+        Ok((reports, layout))
     }
 
     #[test]
@@ -466,11 +472,29 @@ mod tests {
     }
 
     #[test]
-    fn fa16_1_orders_both_schedules_left_sharing_route() {
-        // Both ended with nets still sharing after the steep and the gentle negotiation
-        // in all 16 passes; restarting with the sharing nets first routes them.
-        for order in ["SUM CIN H VPWR HN VGND A B COUT", "VPWR HN B CIN H COUT SUM VGND A"] {
-            route_skeleton("fa16_1", order).unwrap_or_else(|e| panic!("{order}: {e:#}"));
+    fn fa16_1_orders_both_schedules_left_sharing_route_alike() {
+        // Each ended with nets still sharing after the steep and the gentle negotiation in
+        // the script's order, in every pass; the first three routed only after several
+        // passes with restarts that kept the script's order, the last three not at all
+        // (COUT and HN sharing). The restarts' own orders do not depend on the script's,
+        // so all five route, and to the very same wiring (shapes compared as a set: the
+        // layout lists them by net in the script's order).
+        let orders = [
+            "SUM CIN H VPWR HN VGND A B COUT",
+            "VPWR HN B CIN H COUT SUM VGND A",
+            "COUT VPWR HN H SUM A VGND CIN B",
+            "COUT HN H SUM CIN VGND A B VPWR",
+            "HN VGND COUT CIN SUM H VPWR A B",
+        ];
+        let wiring = |order: &str| {
+            let (_, layout) = route_skeleton_layout("fa16_1", order).unwrap_or_else(|e| panic!("{order}: {e:#}"));
+            let mut shapes: Vec<String> = layout.shapes.iter().map(|s| format!("{s:?}")).collect();
+            shapes.sort();
+            shapes
+        };
+        let first = wiring(orders[0]);
+        for order in &orders[1..] {
+            assert!(wiring(order) == first, "{order} routed otherwise than {}", orders[0]);
         }
     }
 

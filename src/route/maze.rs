@@ -271,14 +271,25 @@ impl<'s> Search<'s> {
     fn cheapest_path(&mut self, sources: &[Node], targets: &[Node]) -> Result<Vec<Node>, Region> {
         let grid = self.state.grid();
         let per_nm = u64::from(self.costs.length);
-        let estimate = |n: Node| {
-            let d = targets
-                .iter()
-                .map(|t| grid.distance((n.ix, n.iy), (t.ix, t.iy)))
-                .min()
-                .unwrap_or(0);
-            per_nm * d as u64
-        };
+        // The A* bound of each grid position (both layers share it) and which states are
+        // targets, worked out once per search instead of at every push and pop.
+        let nx = self.nx;
+        let bound: Vec<u64> = (0..self.nodes)
+            .map(|i| {
+                let at = (i % nx, i / nx);
+                let d = targets
+                    .iter()
+                    .map(|t| grid.distance(at, (t.ix, t.iy)))
+                    .min()
+                    .unwrap_or(0);
+                per_nm * d as u64
+            })
+            .collect();
+        let mut is_target = vec![false; 2 * self.nodes];
+        for t in targets {
+            is_target[t.layer as usize * self.nodes + t.iy * nx + t.ix] = true;
+        }
+        let estimate = |n: Node| bound[n.iy * nx + n.ix];
         let mut dist = vec![u64::MAX; 2 * self.nodes * DIRS];
         let mut parent = vec![u32::MAX; dist.len()];
         let mut heap = BinaryHeap::new();
@@ -292,7 +303,7 @@ impl<'s> Search<'s> {
                 continue;
             }
             let (node, dir) = self.node_of(id);
-            if targets.contains(&node) {
+            if is_target[id / DIRS] {
                 return Ok(self.trace(&parent, id));
             }
             let at = (node.ix, node.iy);

@@ -14,10 +14,14 @@
 //! which lets history, not the present cost, push nets apart.
 //!
 //! The order nets are routed in within a round decides who claims a contested channel
-//! first, so a gentle negotiation that still shares is restarted from scratch (at most
-//! [`RESTARTS`] times) with the nets that were left sharing moved to the front: the
-//! hardest nets then route first, whatever order the script gave. Cells that settle
-//! before a restart keep their wiring.
+//! first, and a crowded cell (fa16_1) settles in only about one gentle negotiation in four,
+//! whatever the order. So a gentle negotiation that still shares is restarted from
+//! scratch, at most [`RESTARTS`] times, each time in an order of the router's own: the
+//! nets sorted by name, then shuffled by a fixed seed per restart. Those orders do not
+//! depend on the script's, so every script order that gets this far routes the same way
+//! and takes the same time (restarts that kept the script's order, with the nets left
+//! sharing first, repeated the same failure on some orders). Cells that settle before a
+//! restart keep their wiring.
 //!
 //! The per-net search is the maze router's (same legality, via and minimum-area rules);
 //! only its prices differ while the state negotiates, so the result does not depend on
@@ -34,11 +38,10 @@ pub struct NegotiatedRouter;
 
 /// Rounds of each schedule before the nets still sharing space are given up.
 const MAX_ROUNDS: usize = 64;
-/// Times a gentle negotiation that still shares is restarted with those nets first. On
-/// 100 sampled fa16_1 orders (7 of which no pass routed without restarts) one restart
-/// routed all 100 and three cut the mean time an order from 0.97 to 0.86 s, since more
-/// orders route in their first pass; six were no better (docs/bench/routers.md).
-const RESTARTS: usize = 3;
+/// Times a gentle negotiation that still shares is restarted in an order of the router's
+/// own. On 1000 sampled fa16_1 orders, three and five restarts both routed all 1000, five
+/// a little faster (mean 0.30 against 0.33 s an order; docs/bench/routers.md).
+const RESTARTS: usize = 5;
 /// Ceiling of the present-sharing cost, far above any wire's cost and safe from overflow.
 const MAX_PRESENT: u64 = 1 << 40;
 
@@ -90,11 +93,9 @@ pub(crate) fn negotiate(
         pads_by_sharing: false,
     };
     let mut failures = negotiate_on(problem, state, nets, steep);
-    // Where it still shares: the gentle schedule, then the restarts, each from scratch
-    // with the nets left sharing moved to the front (the sort is stable, so the rest keep
-    // the script's order).
-    let mut order = nets.to_vec();
-    for run in 0..=RESTARTS {
+    // Where it still shares: the gentle schedule in the script's order, then the restarts
+    // in orders of the router's own, each from scratch.
+    for restart in 0..=RESTARTS {
         if !only_sharing(&failures) {
             // Done, or blocked by hard shapes alone: sharing cannot help.
             break;
@@ -102,12 +103,30 @@ pub(crate) fn negotiate(
         for &net in nets {
             state.rip_up(net);
         }
-        if run > 0 {
-            order.sort_by_key(|&n| !failures.iter().any(|f| f.net == n));
-        }
+        let order = if restart == 0 {
+            nets.to_vec()
+        } else {
+            restart_order(problem, nets, restart)
+        };
         failures = negotiate_on(problem, state, &order, GENTLE);
     }
     failures
+}
+
+/// The order of restart `restart` (from 1): `nets` sorted by name, then shuffled
+/// (Fisher-Yates, xorshift64 seeded by the restart number), so it depends on the cell's
+/// nets alone, never on the script's order.
+fn restart_order(problem: &Problem, nets: &[usize], restart: usize) -> Vec<usize> {
+    let mut order = nets.to_vec();
+    order.sort_by(|&a, &b| problem.nets[a].name.cmp(&problem.nets[b].name));
+    let mut seed = 0x9E37_79B9_7F4A_7C15_u64.wrapping_mul(restart as u64 + 1);
+    for i in (1..order.len()).rev() {
+        seed ^= seed << 13;
+        seed ^= seed >> 7;
+        seed ^= seed << 17;
+        order.swap(i, (seed % (i as u64 + 1)) as usize);
+    }
+    order
 }
 
 /// Whether a negotiation failed only because nets still shared space (not because hard
