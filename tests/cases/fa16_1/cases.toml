@@ -20,12 +20,12 @@ fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.50 x 0.17 um met1 island 0.10 um below the met1 wire at y 1.97-2.11 (x 4.89-6.16)
-# and 0.10 um right of its step down to x 4.77-5.15: met1 spacing (m1.2 is 0.14 um).
+# A 0.50 x 0.17 um met1 island 0.10 um above the met1 wire at y 1.80-1.94 (x 5.01-6.11),
+# at least 0.14 um from every other met1 shape: met1 spacing (m1.2 is 0.14 um).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [5.25, 1.70, 5.75, 1.87] }]
+edits = [{ op = "add", layer = [68, 20], box = [5.26, 2.04, 5.76, 2.21] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
