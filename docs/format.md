@@ -238,11 +238,12 @@ adders, where two nets can swing between the same two spots for ever) they are r
 and negotiate once more from scratch on a gentler, fixed schedule: the price grows by 20 %
 a round and a shared spot learns a quarter of it as history, so history rather than the
 price pushes nets apart. If nets still share after that, the gentle negotiation starts
-again from scratch, up to three times, each time with the nets left sharing routed first
-in every round. `order` only decides which net is routed first within a round: it can
-change the wiring, but rarely whether a lab cell routes (docs/bench/routers.md: every
-order of every lab skeleton of up to 8 nets routes, and all 5000 sampled orders of fa28_1
-and fa28_2; fa16_1 routes 4997 of its 5000). `maze` (Lee/A*) routes the nets
+again from scratch, up to five times, each time in an order of the router's own (the nets
+sorted by name, then shuffled by a fixed seed for that restart), which does not depend on
+`order`: every script order that gets that far routes the same way. `order` only decides
+which net is routed first within a round of the first two negotiations: it can change the
+wiring, but not whether a lab cell routes (docs/bench/routers.md: every order of every lab
+skeleton of up to 8 nets routes, and all 5000 sampled orders of each full adder). `maze` (Lee/A*) routes the nets
 one after another in `order`; a net blocked by earlier wires rips them up a few times, so
 the order decides whether the cell routes. `track` puts each net on one horizontal track
 with vertical drops. The independent legality checker verifies every router's result
