@@ -58,7 +58,7 @@ cores at load ~20: ripple8_fa_1 674 s (308 s quiet), ripple8_fa28_1 774 s; they 
 `fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4`: ripple4_fa16_1 passes unbuffered (in `make test`, about
 4 more minutes), but unbuffered at 8 bits the carry did not settle within three OpenSTA worst delays
 (COUT `x` on the carry-propagate vector at tt and ss), because OpenSTA sums per-stage arcs while
-eight transmission gates in series form one RC line: STA was 63 % under the simulated CIN->COUT
+eight transmission gates in series form one RC line: STA was 64 % under the simulated CIN->COUT
 rise already at 4 bits (`docs/m2_chains.md`). One kit buffer after bit 3 restores the carry.
 
 ## For course staff: the M1 labs

@@ -60,10 +60,10 @@ Area is the cells' area (n x the adder, plus buffers if any), not the die. Writt
 | sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
 | fa28_1 | tt | 85.1 / 170.2 | 1499 | 2986 | 372 | 173 / 390 | 1440 / 2889 |
 | fa28_1 | ss | 85.1 / 170.2 | 2309 | 4605 | 574 | 139 / 313 | 2235 / 4498 |
-| fa16_1 | tt | 80.1 / n/a | 1194 | n/a | n/a | 96 / n/a | 442 / n/a |
-| fa16_1 | ss | 80.1 / n/a | 1996 | n/a | n/a | 77 / n/a | 786 / n/a |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2979 | n/a | n/a / 233 | n/a / 1090 |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 5226 | n/a | n/a / 188 | n/a / 2093 |
+| fa16_1 | tt | 80.1 / n/a | 1176 | n/a | n/a | 99 / n/a | 428 / n/a |
+| fa16_1 | ss | 80.1 / n/a | 1969 | n/a | n/a | 80 / n/a | 752 / n/a |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2898 | n/a | n/a / 220 | n/a / 1051 |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4900 | n/a | n/a / 179 | n/a / 1990 |
 <!-- chain table: end -->
 
 fa28_1 (28-transistor mirror adder) is 17 sites against fa_1's 16, so its chains are 6 % larger.
@@ -76,8 +76,8 @@ Both chains are correct on every vector at both corners.
 fa16_1 (18 devices, 16 sites, TG carry that is never restored) is listed as `fa16_1 4` and
 `fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4` (every row above is from one full `make chains` run).
 ripple4_fa16_1 passes unbuffered: its carry is faster
-than fa_1's (1194 against 1756 ps at tt, the slower edge) at about half the energy per addition
-(96 against 175 fJ). Unbuffered at 8 bits it FAILED: COUT was `x` on the carry-propagate vector at
+than fa_1's (1176 against 1756 ps at tt, the slower edge) at about half the energy per addition
+(99 against 175 fJ). Unbuffered at 8 bits it FAILED: COUT was `x` on the carry-propagate vector at
 tt and ss, because the simulation window is three OpenSTA worst delays and OpenSTA is far too
 optimistic on this carry (next section). One kit `buf_1` after bit 3 restores the carry
 (ripple8_fa16_1_buf4: every check passes, 0 outputs wrong at both corners), the fewest buffers
@@ -129,22 +129,22 @@ Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COU
 | ripple8_fa28_1 | tt | fall | 2986 | 2856 | 2889 | -3.2 % |
 | ripple8_fa28_1 | ss | rise | 4037 | 3559 | 3338 | -17.3 % |
 | ripple8_fa28_1 | ss | fall | 4605 | 4497 | 4498 | -2.3 % |
-| ripple4_fa16_1 | tt | rise | 1194 | 839 | 442 | -63.0 % |
-| ripple4_fa16_1 | tt | fall | 574 | 416 | 378 | -34.0 % |
-| ripple4_fa16_1 | ss | rise | 1996 | 1449 | 786 | -60.6 % |
-| ripple4_fa16_1 | ss | fall | 989 | 740 | 633 | -36.0 % |
-| ripple8_fa16_1_buf4 | tt | rise | 2979 | 2326 | 1090 | -63.4 % |
-| ripple8_fa16_1_buf4 | tt | fall | 1565 | 1143 | 920 | -41.2 % |
-| ripple8_fa16_1_buf4 | ss | rise | 5226 | 4055 | 2093 | -60.0 % |
-| ripple8_fa16_1_buf4 | ss | fall | 2708 | 2035 | 1590 | -41.3 % |
+| ripple4_fa16_1 | tt | rise | 1176 | 831 | 428 | -63.6 % |
+| ripple4_fa16_1 | tt | fall | 550 | 399 | 373 | -32.2 % |
+| ripple4_fa16_1 | ss | rise | 1969 | 1431 | 752 | -61.8 % |
+| ripple4_fa16_1 | ss | fall | 952 | 712 | 613 | -35.7 % |
+| ripple8_fa16_1_buf4 | tt | rise | 2898 | 2238 | 1051 | -63.7 % |
+| ripple8_fa16_1_buf4 | tt | fall | 1442 | 1102 | 898 | -37.7 % |
+| ripple8_fa16_1_buf4 | ss | rise | 4900 | 3795 | 1990 | -59.4 % |
+| ripple8_fa16_1_buf4 | ss | fall | 2542 | 1970 | 1545 | -39.2 % |
 <!-- sta table: end -->
 
-**fa16_1 (our Liberty): OpenSTA is 59-64 % under the simulated rising carry, 34-40 % under the
+**fa16_1 (our Liberty): OpenSTA is 59-64 % under the simulated rising carry, 32-39 % under the
 falling one, at 4 and 8 bits.** Each fa16_1 passes CIN to COUT through a transmission gate, so the
 carry of n bits is one RC line of n gates in series, whose delay grows with the square of its
 length, driven from the CIN source. The Liberty arc CIN->COUT is measured on one cell driven by an
 ideal ramp into a capacitor; OpenSTA adds such arcs stage by stage and cannot see the series
-resistance of the gates before it (OpenSTA is already 46-52 % under the C-only simulation
+resistance of the gates before it (OpenSTA is already 47-53 % under the C-only simulation
 on the rise). Timing a chain of fa16_1 with OpenSTA is therefore unsafe without a buffer every few
 bits; the lab sheet (`labs/fa16_1/README.md`) says so; the generated datasheet does not yet.
 
