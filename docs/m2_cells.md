@@ -221,7 +221,10 @@ own checker passed a wire that the decks reject.
 Goal: PDP <= 0.6 x kit fa_1 on the M2 adder bench (tt 1.8 V 27 C) and correct at every
 sweep point. Before: 508.3 ps x 2.033 uW = 1.033 fJ, 0.88 x fa_1's 1.178 fJ. **After: the
 pfet stack widened from 0.64 to 0.68 um, 486.7 ps x 2.036 uW = 0.991 fJ, 0.84 x** (`gatelabs
-adders`, extracted layout). 0.6 x was not reached; below is why.
+adders`, extracted layout; that layout's committed sweep read 486.6 ps x 2.044 uW = 0.9949 fJ).
+**Now, re-routed by the negotiated router's restarts (d8fbde8; still 18 devices and 16 sites):
+478.4 ps x 2.042 uW = 0.9771 fJ, 0.83 x** (`make adders`, [m2.md](m2.md)). 0.6 x was not
+reached; below is why. The analysis and candidates below were measured on earlier routings.
 
 Method. A script (not committed) wrote the bench's deck (two kit inv_1 per input and as
 the load, 56 transitions, 10 ns slots, the cell on its own supply) around any subckt and
@@ -274,7 +277,8 @@ at x 2.68, where the H inverter's second finger has its H drain; no reordering o
 strip alone frees it, so that needs a new placement of both strips.
 
 tt -40 C 1.0 V still fails, as kit fa_1 does: the kit inv_1 drivers take more than 2 ns to
-swing the inputs, and SUM (000->001, through the TG from CIN) ends the slot at 0.64 V.
+swing the inputs, and SUM (000->001, through the TG from CIN) ends the slot at 0.64 V (0.690 V
+with 66 failing checks on the current routing).
 Widening the SUM TG pfet to 1.28 um, or every pfet on SUM and COUT, did not help (68
 failing checks became 75 and 83).
 
@@ -286,6 +290,14 @@ rise 0.700 -> 0.667 ns at tt and 1.028 -> 0.974 ns at ss 125 C), grades its lab 
 the manifest says, and `blocks/chains/run.sh test --cell fa16_1` and the 8-bit buffered
 chain pass (CIN->COUT unchanged: 1194.5 / 571.6 ps at tt). On the bench the PDP of every passing sweep
 point falls by 2.7-4.9 % (the same one point, tt -40 C 1.0 V, fails); ss 27 C 1.8 V: 635.4 ps, 1.279 fJ.
+
+fa16_1 was then re-routed by the negotiated router's restarts (commit d8fbde8, the new LEF).
+With `make adders` rerun on it and compared with the sweep committed before it, on every
+passing point the delay falls by 0.7-1.7 % and the PDP by 0.8-1.9 %, while power moves by at
+most 0.3 %; the same one point, tt -40 C 1.0 V, fails (1 FAIL of 17 points before and after).
+At tt 1.8 V 27 C: 486.6 -> 478.4 ps, 2.044 -> 2.042 uW, 0.9949 -> 0.9771 fJ, 0.84 -> 0.83 x
+kit fa_1's 1.178 fJ; at ss 27 C 1.8 V: 626.4 ps, 1.264 fJ. fa16_1's datasheet delays in the
+table at the top, and its committed Liberty files, predate this re-route (not re-characterized).
 
 ## Generator capabilities added for M2
 
