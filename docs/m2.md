@@ -176,10 +176,10 @@ Each full adder in 4- and 8-bit ripple-carry chains, placed and routed, signed o
 | sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
 | fa28_1 | tt | 85.1 / 170.2 | 1499 | 2986 | 372 | 173 / 390 | 1440 / 2889 |
 | fa28_1 | ss | 85.1 / 170.2 | 2309 | 4605 | 574 | 139 / 313 | 2235 / 4498 |
-| fa16_1 | tt | 80.1 / n/a | 1194 | n/a | n/a | 96 / n/a | 442 / n/a |
-| fa16_1 | ss | 80.1 / n/a | 1996 | n/a | n/a | 77 / n/a | 786 / n/a |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2979 | n/a | n/a / 233 | n/a / 1090 |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 5226 | n/a | n/a / 188 | n/a / 2093 |
+| fa16_1 | tt | 80.1 / n/a | 1176 | n/a | n/a | 99 / n/a | 428 / n/a |
+| fa16_1 | ss | 80.1 / n/a | 1969 | n/a | n/a | 80 / n/a | 752 / n/a |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2898 | n/a | n/a / 220 | n/a / 1051 |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4900 | n/a | n/a / 179 | n/a / 1990 |
 <!-- chain table: end -->
 
 ## Against VDD
