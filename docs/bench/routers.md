@@ -426,3 +426,137 @@ on every 5th, three threads, had routed 1000 of 1000 for each).
   (`order XN SUM COUT B A VPWR VGND`) ha_1 beats its maze routing at every one of the 17
   sweep points (tt 1.8 V 27 C: 327.8 ps, 0.629 fJ; ss 1.8 V: 411.6 against 414.5 ps), so
   that is the reference's order now, signed off, re-characterized and graded again.
+
+## Restarts in the router's own orders (issue 11, part f)
+
+**What was left.** After part e, fa16_1 routed 4997 of its 5000 sampled orders, with a mean
+of 0.64 s and a worst of 7.8 s an order, and fa28_1/fa28_2 had orders of 2 s.
+
+**Why.** Traced over many single gentle negotiations of the fa16_1 skeleton (one pass, no
+pin landings reserved; a scratch build with the schedule read from environment knobs,
+not committed), a gentle negotiation settles in about one run in four, at any round from 6
+to 64 with about the same chance each round: the last conflicts wander over the crowded
+middle of the cell (COUT, HN, CIN and H between x 3.8 and 5.2 um). The script's order
+hardly matters (over 4526 orders, 23 % settled; 30 % with A first, 17 % with A last, no
+other net above 30 %). The restarts of part e kept the script's order with the nets left
+sharing moved to the front; when the same nets were left sharing, the sort changed
+nothing and the restart repeated the failed run exactly, so some orders spent every pass
+on the same lost negotiation.
+
+Tried on 100 or 200 sampled fa16_1 orders (every 50th or 25th of the 5000), one order at a
+time per core, eight runs side by side:
+
+| gentle negotiation and its restarts | legal | mean s | worst s | orders over 1 s | gentle runs that settled |
+|---|---|---|---|---|---|
+| part e: 3 restarts, nets left sharing first | 100/100 | 0.55 | 2.82 | 15 | 109/681 |
+| 3 restarts, the script's order shuffled (seeded) | 100/100 | 0.35 | 1.64 | 5 | 107/413 |
+| every net re-routed every round | 98/100 | 1.30 | 7.51 | 38 | 101/1109 |
+| every net re-routed every 8th round | 96/100 | 1.40 | 5.42 | 46 | 106/1626 |
+| price growth 110 / 130 % (quarter learned) | 100/100 | 0.58 / 0.55 | 2.54 / 2.50 | 19 / 12 | 106/634, 107/720 |
+| the shuffled restarts at growth 105-140 % or a tenth / half learned (7 variants, 200 orders) | 199-200/200 | 0.45-0.76 | 2.9-5.8 | 16-50 | fewer than at 120 % / a quarter (0.35 s, worst 1.68 s, 10 over 1 s on the same 200) |
+
+Single gentle negotiations (500 orders each): history spread 0.24 or 0.48 um round each
+shared shape settled 11 % and 6 % (23 % without); the sharing nets re-routed in a shuffled
+order each round 24 %; a first price of 100, 300, 3000 or 10000 instead of 1000: 16, 22, 26,
+25 %; ripping up every sharing net before re-routing them 0-1 %. None is a step change: a
+gentle negotiation on this cell is a lottery at about one in four, so what counts is how
+cheaply it is drawn again and whether every order draws from the same, fixed set.
+
+**The change** (`src/route/negotiate.rs`). The steep and the first gentle negotiation are
+kept as they were, in the script's order. A gentle negotiation that still shares now
+restarts from scratch up to five times, each time in an order of the router's own: the
+nets sorted by name, then shuffled by xorshift64 seeded by the restart number. Those orders
+do not depend on the script's, so every script order that reaches the restarts routes the
+same way in the same time. The test `fa16_1_orders_both_schedules_left_sharing_route_alike`
+(src/routescript.rs) routes five such orders, the three that never routed among them, and
+checks they give the same wiring; with restarts in the script's order it fails. Three and
+five restarts both routed 1000 of 1000 sampled fa16_1 orders (mean 0.33 and 0.30 s, worst
+0.59 and 0.55 s, two threads on a loaded machine); five are kept.
+
+Two exact speed-ups came with it (same routes: the GDS and LEF of all 16 reference cells
+byte-identical, and a digest of the routed shapes identical for 200 sampled orders of every
+lab skeleton): rip-up removes a net's wires from the spacing indexes instead of rebuilding
+them (fixed shapes in an index of their own, built once; buckets per layer; the element bit
+sets and history slots found by binary search), and the maze search works out its A* bound
+and target test once per search. fa16_1 0.533 -> 0.402 s an order, fa28_1 0.146 -> 0.111 s,
+mux2i_1 0.018 -> 0.015 s (100 orders, one core).
+
+**Reference cells.** Fifteen are byte-identical. fa16_1's script (`cost met1=10 bend=30`)
+failed its first three passes before and routed in the fourth; its first pass now settles
+in the first restart, so the cell was re-routed: signed off (Magic 0 and kit deck 0 between
+taps and in the array, LVS unique, unique against the kit, abutment screen 0 of 1772
+junctions and pairs clean), its grader cases pass (the m1_spacing island moved beside the
+new met1 wire at y 1.80-1.94), nine corners re-characterized (9 of 9), the adder bench
+re-run (only fa16_1's 17 rows changed: tt 1.8 V 27 C 478.4 ps / 0.9771 fJ against 486.6 ps
+/ 0.9949 fJ, 0.83 x kit fa_1's PDP; still FAIL only at tt -40 C 1.0 V), and its chains and
+the allcells block re-run and PASS (ripple4_fa16_1 CIN->COUT rise 1176 ps at tt, was 1194).
+
+**The bench** on the final code, `cargo bench --bench route_orders` in two runs one after
+the other, `RAYON_NUM_THREADS=3 taskset -c 0-2` while five other cores ran
+characterization, the adder bench and block flows: labs of up to 8 nets with every order
+(`ROUTE_ORDERS_PEER_STRIDE=13`), then the three full adders on all 5000 of their sampled
+orders (`ROUTE_ORDERS_PEER_STRIDE=50`).
+
+| lab | nets | orders tried | router | legal | mean wirelength um | mean vias | mean ms/order | worst ms | time vs maze |
+|---|---|---|---|---|---|---|---|---|---|
+| cplsum_1 | 8 | 40320 | negotiated | 40320/40320 (100.0 %) | 27.86 | 8.9 | 6.39 | 40.7 | 0.25 |
+| cplsum_1 | 8 | 3102 | maze | 2445/3102 (78.8 %) | 26.19 | 8.5 | 25.80 | 128.0 | 1.00 |
+| cplsum_1 | 8 | 3102 | track | 0/3102 (0.0 %) | - | - | 11.82 | 25.3 | 0.46 |
+| fa16_1 | 9 | 5000 | negotiated | 5000/5000 (100.0 %) | 52.44 | 21.1 | 215.08 | 772.6 | 2.05 |
+| fa16_1 | 9 | 100 | maze | 0/100 (0.0 %) | - | - | 105.02 | 155.3 | 1.00 |
+| fa16_1 | 9 | 100 | track | 0/100 (0.0 %) | - | - | 7.58 | 11.2 | 0.07 |
+| fa28_1 | 13 | 5000 | negotiated | 5000/5000 (100.0 %) | 63.67 | 24.0 | 120.29 | 590.1 | 1.20 |
+| fa28_1 | 13 | 100 | maze | 0/100 (0.0 %) | - | - | 99.99 | 123.3 | 1.00 |
+| fa28_1 | 13 | 100 | track | 0/100 (0.0 %) | - | - | 18.08 | 34.9 | 0.18 |
+| fa28_2 | 13 | 5000 | negotiated | 5000/5000 (100.0 %) | 67.20 | 24.1 | 99.15 | 580.5 | 0.91 |
+| fa28_2 | 13 | 100 | maze | 0/100 (0.0 %) | - | - | 108.71 | 134.8 | 1.00 |
+| fa28_2 | 13 | 100 | track | 0/100 (0.0 %) | - | - | 23.14 | 58.1 | 0.21 |
+| ha_1 | 7 | 5040 | negotiated | 5040/5040 (100.0 %) | 38.01 | 13.3 | 14.81 | 90.2 | 0.28 |
+| ha_1 | 7 | 388 | maze | 153/388 (39.4 %) | 35.33 | 11.0 | 52.14 | 128.6 | 1.00 |
+| ha_1 | 7 | 388 | track | 0/388 (0.0 %) | - | - | 8.22 | 21.4 | 0.16 |
+| isohi_1 | 5 | 120 | negotiated | 120/120 (100.0 %) | 7.78 | 4.0 | 0.50 | 0.7 | 1.12 |
+| isohi_1 | 5 | 10 | maze | 10/10 (100.0 %) | 7.78 | 4.0 | 0.45 | 0.5 | 1.00 |
+| isohi_1 | 5 | 10 | track | 0/10 (0.0 %) | - | - | 5.27 | 7.3 | 11.70 |
+| isolo_1 | 5 | 120 | negotiated | 120/120 (100.0 %) | 8.04 | 5.0 | 21.34 | 66.5 | 1.52 |
+| isolo_1 | 5 | 10 | maze | 10/10 (100.0 %) | 7.95 | 5.0 | 14.04 | 17.7 | 1.00 |
+| isolo_1 | 5 | 10 | track | 0/10 (0.0 %) | - | - | 8.17 | 12.9 | 0.58 |
+| lsdn_1 | 4 | 24 | negotiated | 24/24 (100.0 %) | 6.00 | 2.0 | 1.27 | 1.6 | 1.43 |
+| lsdn_1 | 4 | 2 | maze | 2/2 (100.0 %) | 6.00 | 2.0 | 0.89 | 0.9 | 1.00 |
+| lsdn_1 | 4 | 2 | track | 0/2 (0.0 %) | - | - | 7.11 | 8.1 | 7.99 |
+| lsiso_1 | 7 | 5040 | negotiated | 5040/5040 (100.0 %) | 47.69 | 8.2 | 7.44 | 17.8 | 1.02 |
+| lsiso_1 | 7 | 388 | maze | 388/388 (100.0 %) | 47.12 | 8.4 | 7.30 | 25.3 | 1.00 |
+| lsiso_1 | 7 | 388 | track | 0/388 (0.0 %) | - | - | 14.45 | 33.4 | 1.98 |
+| lsup_1 | 6 | 720 | negotiated | 720/720 (100.0 %) | 43.79 | 9.3 | 4.30 | 12.0 | 1.24 |
+| lsup_1 | 6 | 56 | maze | 56/56 (100.0 %) | 44.01 | 9.4 | 3.47 | 11.4 | 1.00 |
+| lsup_1 | 6 | 56 | track | 0/56 (0.0 %) | - | - | 18.03 | 30.8 | 5.20 |
+| lsup_2 | 6 | 720 | negotiated | 720/720 (100.0 %) | 45.57 | 9.3 | 4.78 | 12.5 | 1.08 |
+| lsup_2 | 6 | 56 | maze | 56/56 (100.0 %) | 45.79 | 9.4 | 4.44 | 12.3 | 1.00 |
+| lsup_2 | 6 | 56 | track | 0/56 (0.0 %) | - | - | 11.72 | 22.5 | 2.64 |
+| mux2i_1 | 8 | 40320 | negotiated | 40320/40320 (100.0 %) | 23.44 | 10.2 | 16.85 | 110.1 | 0.37 |
+| mux2i_1 | 8 | 3102 | maze | 37/3102 (1.2 %) | 21.51 | 9.0 | 46.00 | 97.0 | 1.00 |
+| mux2i_1 | 8 | 3102 | track | 0/3102 (0.0 %) | - | - | 7.89 | 18.0 | 0.17 |
+| tg_1 | 6 | 720 | negotiated | 720/720 (100.0 %) | 0.00 | 0.0 | 0.06 | 0.2 | 1.14 |
+| tg_1 | 6 | 56 | maze | 56/56 (100.0 %) | 0.00 | 0.0 | 0.05 | 0.1 | 1.00 |
+| tg_1 | 6 | 56 | track | 56/56 (100.0 %) | 0.00 | 0.0 | 0.05 | 0.1 | 0.85 |
+| tgmaj_1 | 5 | 120 | negotiated | 120/120 (100.0 %) | 11.32 | 4.3 | 2.84 | 14.8 | 0.21 |
+| tgmaj_1 | 5 | 10 | maze | 8/10 (80.0 %) | 10.89 | 4.0 | 13.21 | 32.1 | 1.00 |
+| tgmaj_1 | 5 | 10 | track | 0/10 (0.0 %) | - | - | 5.36 | 9.9 | 0.41 |
+| xnx2_1 | 8 | 40320 | negotiated | 40320/40320 (100.0 %) | 42.63 | 13.8 | 6.81 | 55.9 | 0.21 |
+| xnx2_1 | 8 | 3102 | maze | 2561/3102 (82.6 %) | 40.64 | 12.5 | 32.73 | 143.9 | 1.00 |
+| xnx2_1 | 8 | 3102 | track | 0/3102 (0.0 %) | - | - | 11.34 | 31.6 | 0.35 |
+| xnx8_1 | 6 | 720 | negotiated | 720/720 (100.0 %) | 24.49 | 8.8 | 1.52 | 5.2 | 0.78 |
+| xnx8_1 | 6 | 56 | maze | 56/56 (100.0 %) | 23.81 | 8.0 | 1.96 | 31.0 | 1.00 |
+| xnx8_1 | 6 | 56 | track | 0/56 (0.0 %) | - | - | 7.02 | 11.0 | 3.59 |
+
+- Every order routes on every lab skeleton: all of them up to 8 nets (40320 of cplsum_1,
+  mux2i_1 and xnx2_1) and all 5000 sampled orders of fa16_1, fa28_1 and fa28_2. Each routed
+  order passed the independent checker.
+- Every order took under 1 s: the slowest was a fa16_1 order at 773 ms (mean 215 ms, was 638
+  ms with a worst of 7.8 s in part e), then fa28_1 590 ms and fa28_2 581 ms (means 120 and
+  99 ms); every lab of up to 8 nets stayed under 111 ms. These are wall times on a loaded
+  machine, three orders at a time.
+- Wirelength of the labs up to 8 nets is unchanged to the last digit; fa16_1's mean
+  is 52.44 um (53.09 in part e), fa28_1 63.67 (63.75), fa28_2 67.20 (67.02).
+- The xnx2_1 shared-tail variant at 12 sites (part c of the issue) still does not route with
+  these restarts (`tests/cases/xnx2_1/shared_tail_12` still fails the build, P/Q and X/XN
+  sharing), as the exact check of its routing grid in that case's README predicts.
