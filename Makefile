@@ -1,5 +1,7 @@
 # gatelabs flow. `make all` installs and builds + signs off every cell; `make test` runs the tests.
 SHELL := /bin/bash
+# Debian's Rust, linked there by scripts/install.sh (scripts/toolchain.sh): no rustup, no home.
+export PATH := $(CURDIR)/build/toolchain/bin:$(PATH)
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
 GATELABS := target/release/gatelabs
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Installs what gatelabs needs on a fresh machine: Debian packages that are missing,
-# the Python venv (klayout, gdstk) and the Rust build. The EDA tools themselves
-# (magic, netgen, klayout, ngspice, openroad, sta, yosys, ORFS, the sky130A PDK)
-# come with the machine image; this script checks they are there.
+# Debian's Rust 1.96 (scripts/toolchain.sh), the Python venv (klayout, gdstk) and the Rust
+# build. The EDA tools themselves (magic, netgen, klayout, ngspice, openroad, sta, yosys,
+# ORFS, the sky130A PDK) come with the machine image; this script checks they are there.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 need_apt=()
@@ -11,6 +11,7 @@ command -v python3 >/dev/null || need_apt+=(python3 python3-venv)
 if [ ${#need_apt[@]} -gt 0 ]; then
   apt-get update -qq && apt-get install -y -qq "${need_apt[@]}"
 fi
+. scripts/toolchain.sh
 missing=()
 for tool in magic netgen klayout ngspice openroad sta yosys cargo; do
   command -v "$tool" >/dev/null || missing+=("$tool")

@@ -4,6 +4,7 @@
 # OpenROAD block. Every stage prints its wall time so slow stages show up in CI logs.
 set -euo pipefail
 cd "$(dirname "$0")/.."
+. scripts/toolchain.sh
 stage() {
   local name=$1; shift
   local start=$SECONDS

@@ -7,10 +7,15 @@ submission with Magic, KLayout, netgen and ngspice. The cells abut `sky130_fd_sc
 ## Two commands
 
 On a fresh machine (the EDA tools and `$PDK_ROOT` come with the machine image; this
-installs the rest — Rust crates, a Python venv with KLayout, missing Debian packages —
-then builds every cell from source and signs it off):
+installs the rest — Debian's Rust, the crates, a Python venv with KLayout, missing Debian
+packages — then builds every cell from source and signs it off):
 
     make all
+
+The project builds with Debian's `rustc-web` / `cargo-web` 1.96 (`scripts/toolchain.sh`
+installs them when missing and links them into `build/toolchain/bin`, ahead of `PATH`), so
+neither rustup nor anything under `$HOME` is needed: `HOME=$(mktemp -d) make all` works on a
+fresh clone.
 
 Run the tests (what CI runs through `.ci/run`):
 
