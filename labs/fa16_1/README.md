@@ -42,7 +42,7 @@ examples: [docs/format.md](../../docs/format.md)):
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
-Write the router script: `router negotiated`, an `order`, and `cost` lines where the
+Write the router script: `router negotiated` (nets negotiate shared space, so any `order` routes on the skeleton; a negotiation that does not settle in your order restarts in orders of the router's own), an `order`, and `cost` lines where the
 router needs help. H and HN each drive gates in every stage and must cross the whole cell
 through the gate-contact band, where little room is left; try cheap bends (`bend=30`),
 and keep met1 dear (`met1=10`): a block router must still reach the pins from met1.

@@ -30,7 +30,7 @@ examples: [docs/format.md](../../docs/format.md)):
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
-Write the router script: `router negotiated`, an `order`, and `cost` lines where the
+Write the router script: `router negotiated` (nets negotiate shared space, so any `order` routes on the skeleton; a negotiation that does not settle in your order restarts in orders of the router's own), an `order`, and `cost` lines where the
 router needs help. A, B and CIN each drive several gate columns and CN crosses from the
 carry stage into the sum stage, all through the middle of the cell, where the gate
 contacts leave little room; the reference puts CIN and CN first and makes bends cheap

@@ -28,7 +28,7 @@ examples: [docs/format.md](../../docs/format.md)):
 - `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
   and pin labels, and fails LVS.
 
-Write the router script: `router negotiated`, an `order`, and `cost`, `block` or `fixed` lines
+Write the router script: `router negotiated` (nets negotiate shared space, so any `order` routes on the skeleton; a negotiation that does not settle in your order restarts in orders of the router's own), an `order`, and `cost`, `block` or `fixed` lines
 where the router needs help. Mind the feedback: the feedback pfet's gate must reach X, not XN; left floating
 it still passes DRC but fails LVS. Save the two files as `xnx8_1.sym` and `xnx8_1.route` in one folder and look
 at the result with `gatelabs build <folder>`. A `.mag` or `.gds` is accepted too (pins on
