@@ -32,7 +32,11 @@ deck hierarchically, beside Magic (signoff_abut 390 s -> 208 s); a damaged chain
 first corner (tt rejects it); and the block flows run two at a time. A fresh clone's
 `CI=true bash .ci/run` pinned to two cores (`taskset -c 0,1`), with other jobs on the machine's
 six other cores, then took 2698 s (45 min): build 247 s, integration tests 1523 s, cells 8 s,
-block flows 766 s (nine flows, two at a time). See the stage times CI prints.
+block flows 766 s (nine flows, two at a time). The latest such run, with an empty home
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone, the other six cores
+nearly idle), took 2021 s (34 min): the set-up with Debian's Rust and the crates about 150 s,
+build 270 s, integration tests 1133 s, cells 7 s, block flows 456 s. See the stage times CI
+prints.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make block` (the OpenROAD block), `make temps` (each cell's Liberty at
