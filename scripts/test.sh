@@ -5,6 +5,14 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 . scripts/toolchain.sh
+# Every run ends by printing the goals not yet met, whether the stages passed or not.
+print_unmet() {
+  local rc=$?
+  echo "=== figures not yet met (docs/unmet.md)"
+  cat docs/unmet.md
+  exit $rc
+}
+trap print_unmet EXIT
 stage() {
   local name=$1; shift
   local start=$SECONDS

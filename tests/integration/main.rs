@@ -10,6 +10,7 @@ mod charz_inv;
 mod charz_support;
 mod charz_units;
 mod docs_format;
+mod docs_unmet;
 mod foundation;
 mod grade_bad_input;
 mod grade_bench;

@@ -20,15 +20,24 @@ fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# A 0.50 x 0.17 um met1 island 0.10 um above the met1 wire at y 1.80-1.94 (x 5.01-6.11),
-# at least 0.14 um from every other met1 shape: met1 spacing (m1.2 is 0.14 um).
+# A 0.50 x 0.17 um met1 island 0.135 um above the met1 wire at y 1.80-1.94 (x 5.23-6.11),
+# one 5 nm grid step under m1.2's 0.14 um, and at least 0.14 um from every other met1 shape
+# (its left end clear of the via pad at x 4.935-5.225, y up to 1.985).
 [[case]]
 name = "m1_spacing"
 made = "edit"
-edits = [{ op = "add", layer = [68, 20], box = [5.26, 2.04, 5.76, 2.21] }]
+edits = [{ op = "add", layer = [68, 20], box = [5.40, 2.075, 5.90, 2.245] }]
 fails = ["drc_magic", "drc_klayout"]
 passes = ["build", "template", "extract", "lvs", "sim"]
 reason = { check = "drc_klayout", contains = "m1.2" }
+
+# The same island at exactly 0.14 um above that wire: spacing met, every check passes
+# (a floating met1 island is no device and no net to LVS).
+[[case]]
+name = "m1_spacing_at_rule"
+made = "edit"
+edits = [{ op = "add", layer = [68, 20], box = [5.40, 2.08, 5.90, 2.25] }]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
 # The licon joining the pass pair's shared node (n, x 3.16) to net HN is gone.
 [[case]]

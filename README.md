@@ -21,6 +21,9 @@ Run the tests (what CI runs through `.ci/run`):
 
     make test
 
+It ends by printing `docs/unmet.md`, the one list of goals not yet met, each with its measured
+value (a test fails when a document states a miss the list lacks).
+
 `make test` prints each stage's wall time. CI gives it 60 minutes on as few as two cores, and
 the last recorded CI run took 3321 s (55 min), so the tests were reorganised without dropping
 any check: the integration tests are one binary (`tests/integration/`, one module per topic;

@@ -18,8 +18,8 @@ checked at ss -40 C.
 | ha_1 | 12 | 11 | <= 10 (missed: the 10-site redraw below was not taken) | 0.34 / 0.51 (A->SUM fall; 0.35 / 0.51 with the earlier maze routing) | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
 | fa16_1 | 18 (15 + the A.B stack on H + a second finger of the H inverter's pfet) | 16 | <= 16 | 0.67 / 0.97 (A->SUM rise; 0.70 / 1.03 before the 0.68 um pfet stack); characterizes at all nine corners (see "fa16_1 at ss -40 C" below) | full at tt 27 C and ss 125 C (grader sim) |
-| fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 | not characterized yet | full at both corners (grader sim) |
-| fa28_2 | 28 (both inverters in two fingers) | 18 | <= 18 | not characterized yet | full at both corners (grader sim) |
+| fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 (missed, see "Routing the full adders, and the misses") | characterized at all nine corners (`cells/fa28_1/fa28_1.md`) | full at both corners (grader sim) |
+| fa28_2 | 28 (both inverters in two fingers) | 18 | <= 18 | characterized at all nine corners (`cells/fa28_2/fa28_2.md`) | full at both corners (grader sim) |
 
 **xnx8_1** makes XN from A and B alone: two pass nfets (B passes A, A passes B) for its 0s,
 a pfet stack A.B for its 1 at A = B = 0, and a feedback pfet gated by X that lifts XN from
