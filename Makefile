@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/build/toolchain/bin:$(PATH)
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
 GATELABS := target/release/gatelabs
 
-.PHONY: all install cells libs check test temps bench block adders chains domains
+.PHONY: all install cells libs check test temps bench measure block adders chains domains
 all: install cells check
 
 install:
@@ -37,6 +37,11 @@ bench: $(GATELABS)
 	cargo bench --bench routers
 	cargo bench --bench route_knobs
 	cargo bench --bench route_orders
+
+# One measurement behind a report (benches/measure: the characterization, grader and model
+# tables), e.g. `make measure M=grading`; without M it lists them.
+measure:
+	cargo bench --bench measure -- $(M)
 
 block: cells libs
 	@bash blocks/allcells/run.sh

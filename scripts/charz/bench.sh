@@ -3,4 +3,4 @@
 # Prints per-job times with ngspice's simulation share, then the interpolation checks.
 set -e
 cd "$(dirname "$0")/../.."
-exec cargo test --release --test integration charz_bench:: -- --ignored --nocapture
+exec cargo bench --bench measure -- charz_corners

@@ -1,10 +1,10 @@
 //! Every integration test in one binary (`cargo test --release --test integration`): one
 //! link instead of one per file keeps CI's build stage short. Each file is a module named
 //! as before, so `cargo test --release --test integration grade_cases::` runs one file's
-//! tests. Most run the real tools (Magic, KLayout, netgen, ngspice, OpenROAD) and are slow;
-//! the benches among them are `#[ignore]`d and run with `-- --ignored`.
+//! tests. Most run the real tools (Magic, KLayout, netgen, ngspice, OpenROAD) and are slow.
+//! Nothing here is skipped: the measurements (benchmarks, report tables) are in
+//! benches/measure, which includes some of the support files below.
 mod adders;
-mod charz_bench;
 mod charz_cells;
 mod charz_inv;
 mod charz_support;
@@ -12,13 +12,13 @@ mod charz_units;
 mod docs_format;
 mod foundation;
 mod grade_bad_input;
-mod grade_bench;
 mod grade_cases;
 mod grade_cli;
 mod grade_labs;
 mod grade_support;
 mod liberty_support;
 mod m3_lsup;
+mod model_probe;
 mod models;
 mod pin_exit;
 mod route_corner_pinch;
@@ -27,7 +27,6 @@ mod signoff_drc;
 mod signoff_lvs;
 mod signoff_xor;
 mod spice_models;
-mod views_bench;
 mod views_cold;
 mod views_lef;
 mod views_libs;

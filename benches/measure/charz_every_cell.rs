@@ -1,19 +1,16 @@
-//! Characterization benchmark (ignored by default; run with
-//! `cargo test --release --test integration views_bench:: -- --ignored --nocapture`): every cell in cells/
+//! Characterization benchmark for docs/bench/charz.md (`cargo bench --bench measure --
+//! charz_every_cell`; minutes of ngspice): every cell in cells/
 //! at the CI corners (tt_027C_1v80, ss_125C_1v60) with 7x7 tables, once on one thread and once
 //! on all cores, printing per-job times, ngspice's own simulation share and the speed-up.
 //! Cells that build use their extracted (pex) netlist; cells that do not build yet use their
 //! schematic `.cdl` as a stand-in (marked in the table), so the cost of their arcs is known.
+use crate::views_support::root;
 use gatelabs::charz::runner::JobOutcome;
 use gatelabs::views::cell::{lef_size, prepare, CellView, PreparedCell};
 use gatelabs::views::datasheet_corners;
 use gatelabs::views::library::{characterize_cells, production_options};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
 
 /// Every cell: extracted if it builds, else its schematic; with "pex" or "cdl".
 fn cells(build: &Path) -> Vec<(PreparedCell, &'static str)> {
@@ -92,9 +89,7 @@ fn table(outcomes: &[JobOutcome], kinds: &[(String, &str)]) {
     }
 }
 
-#[test]
-#[ignore = "benchmark: minutes of ngspice"]
-fn characterization_benchmark() {
+pub fn characterization_benchmark() {
     let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("views_bench");
     let _ = std::fs::remove_dir_all(&build);
     let cells = cells(&build);

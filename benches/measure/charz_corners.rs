@@ -1,4 +1,4 @@
-//! Production benchmark (ignored by default; `scripts/charz/bench.sh` runs it): inv_1,
+//! Production benchmark (`charz_corners`; `scripts/charz/bench.sh` runs it): inv_1,
 //! nand2_1 and mux2i_1 stand-ins at all nine corners with 7x7 tables in parallel, per-job
 //! times with ngspice's simulation share, nine libraries read cleanly by OpenSTA and
 //! OpenROAD, and the interpolation check on every arc at tt.
@@ -14,9 +14,8 @@ use gatelabs::charz::CharOptions;
 use std::path::PathBuf;
 use std::time::Instant;
 
-#[test]
-#[ignore = "production benchmark, about a minute on 8 cores"]
-fn all_corners_7x7_benchmark() {
+/// About a minute on 8 cores.
+pub fn all_corners_7x7_benchmark() {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("charz_bench");
     let _ = std::fs::remove_dir_all(&dir);
     let options = CharOptions::new(TableSize::Production7x7, &dir.join("work"));

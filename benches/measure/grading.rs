@@ -1,5 +1,4 @@
-//! Grading time, for docs/bench/grader.md (ignored: it measures, it does not test):
-//! `cargo test --release --test integration grade_bench:: -- --ignored --nocapture`.
+//! Grading time, for docs/bench/grader.md (`cargo bench --bench measure -- grading`).
 //! Grades one reference submission alone, then a folder of 50 submissions made by cycling
 //! through the tg_1 cases, and prints where the time goes per check.
 use crate::grade_support as support;
@@ -23,9 +22,7 @@ fn per_check(grades: &[Grade]) -> String {
     lines.join("\n")
 }
 
-#[test]
-#[ignore]
-fn grading_time_per_submission_and_per_check() {
+pub fn grading_time_per_submission_and_per_check() {
     let lab = "tg_1";
     let dir = support::scratch("bench");
     let reference = support::reference_gds(lab, &dir);

@@ -39,7 +39,9 @@ build 270 s, integration tests 1133 s, cells 7 s, block flows 456 s. See the sta
 prints.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
-`make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make block` (the OpenROAD block), `make temps` (each cell's Liberty at
+`make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one
+measurement behind a report: `charz_corners`, `charz_every_cell`, `grading`, `model_devices`, `model_cells`; `make measure`
+lists them), `make block` (the OpenROAD block), `make temps` (each cell's Liberty at
 every corner), `make libs` (those merged per corner into `build/lib/`), `make adders` (the M2 adder bench: our adders beside the kit's, extracted, over
 VDD and temperature; writes `docs/m2.md`, `docs/m2/sweep.csv` and plots), `make chains` (every
 ripple-carry chain, 4 and 8 bits, and the table of `docs/m2_chains.md`).

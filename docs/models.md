@@ -52,7 +52,7 @@ Single devices (|Vgs| = |Vds| = VDD, l = 0.15 um, drain current in A) and the ki
 `sky130_fd_sc_hd__inv_1` (its own netlist, 0.1 ns input slew, 10 fF, delays and 20-80 %
 transitions in s). Columns: continuous (our lines), continuous with `nrd=0 nrs=0` on the
 device, micro-binned, and the ratio micro-binned / continuous. Run:
-`cargo test --release --test integration models::measure_devices -- --ignored --nocapture`.
+`cargo bench --bench measure -- model_devices`.
 
 | Corner | Quantity | continuous | continuous, nrd=nrs=0 | micro-binned | micro-binned / continuous |
 |---|---|---|---|---|---|
@@ -88,8 +88,7 @@ Every arc simulation of our cells' characterization (7x7 grid, every sensitizing
 edge; extracted netlists with parasitic C), same deck with only the model lines swapped;
 ratio micro-binned / continuous, median and (min-max). The extremes come from the fastest
 slews at the smallest loads, where delays are a few ps and the ratio of two small numbers
-swings. Run: `cargo test --release --test integration models::measure_our_cells -- --ignored --nocapture`
-(about 7 minutes).
+swings. Run: `cargo bench --bench measure -- model_cells` (about 7 minutes).
 
 | Cell | Corner | delay ratio | transition ratio | simulations |
 |---|---|---|---|---|

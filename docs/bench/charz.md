@@ -7,14 +7,14 @@ C (Magic `ext2spice cthresh 0`), one ngspice session per cell and corner.
 How to reproduce:
 
 ```
-cargo test --release --test integration views_bench:: -- --ignored --nocapture   # tt + ss on 1 thread, then on all
-make temps                                                          # all 9 corners, all cells
+cargo bench --bench measure -- charz_every_cell   # tt + ss on 1 thread, then on all
+make temps                                         # all 9 corners, all cells
 RAYON_NUM_THREADS=2 cargo test --release --test integration views_libs:: -- --test-threads=2   # the CI check on 2 threads
 ```
 
 ## Per cell and corner (tt_027C_1v80 and ss_125C_1v60)
 
-`views_bench`, all five cells from their extracted netlists. "sim share" is ngspice's own
+`charz_every_cell` (benches/measure/charz_every_cell.rs), all five cells from their extracted netlists. "sim share" is ngspice's own
 "Total analysis time" over the wall time of its process; the rest is model loading and
 parsing (about 0.2 s per session with the combined-model includes).
 

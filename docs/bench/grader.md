@@ -1,8 +1,8 @@
 # Grader benchmark
 
-Measured with the ignored test `tests/integration/grade_bench.rs`:
+Measured with `benches/measure/grading.rs`:
 
-    cargo test --release --test integration grade_bench:: -- --ignored --nocapture
+    cargo bench --bench measure -- grading
 
 It grades the tg_1 reference alone, then a folder of 50 submissions made by cycling
 through the nine tg_1 cases of `tests/cases/tg_1/cases.toml` (reference as .sym,
