@@ -38,7 +38,9 @@ six other cores, then took 2698 s (45 min): build 247 s, integration tests 1523 
 block flows 766 s (nine flows, two at a time). The latest such run, with an empty home
 (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone, the other six cores
 nearly idle), took 2021 s (34 min): the set-up with Debian's Rust and the crates about 150 s,
-build 270 s, integration tests 1133 s, cells 7 s, block flows 456 s. See the stage times CI
+build 270 s, integration tests 1133 s, cells 7 s, block flows 456 s; after the measurements
+left the test binary and docs/unmet.md came in, 2163 s (36 min): build 346 s, integration
+tests 1188 s (88 tests, none ignored), cells 7 s, block flows 471 s. See the stage times CI
 prints.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),

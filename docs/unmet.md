@@ -1,7 +1,7 @@
 # Figures not yet met
 
 Every goal the project set and has not met, with what was measured, where, and why. `make test`
-prints this file as its last stage; `tests/integration/docs_format.rs` fails when a goal row of
+prints this file as its last stage; `tests/integration/docs_unmet.rs` fails when a goal row of
 docs/m2.md says `no`, or a cell row of docs/m2_cells.md says `missed`, and this list lacks it.
 No release is cut while a row stands here.
 
