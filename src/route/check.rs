@@ -346,7 +346,7 @@ fn min_area(problem: &Problem, solution: &Solution, net: usize) -> Vec<Violation
 
 #[cfg(test)]
 mod tests {
-    use super::super::testkit::{blockage, li, net, problem};
+    use super::super::testkit::{blockage, corner_hook, li, net, problem};
     use super::super::{route_all, Grid, RouterKind::Maze};
     use super::*;
 
@@ -452,38 +452,6 @@ mod tests {
             )),
             "{found:?}"
         );
-    }
-
-    /// One net drawn as a hook: a left bar, a bottom bar, a post rising from its right end
-    /// and an arm from the left bar whose corner comes 70 nm from the post's corner on
-    /// both axes (the li.3 pinch both decks flagged in fa16_1; the checker used to exempt
-    /// every same-net pair). Returns the problem, the wiring and the arm's index.
-    fn corner_hook() -> (Problem, Solution, usize) {
-        let p = problem(
-            Grid::uniform(4, 4, 340, 340),
-            vec![net("A", Maze, &[li(0, 0)])],
-            vec![],
-            0,
-        );
-        let wire = |x0, y0, x1, y1| Shape {
-            layer: ShapeLayer::Li1,
-            rect: Rect::new(x0, y0, x1, y1),
-            net: Some(0),
-        };
-        let shapes = vec![
-            wire(-85, -85, 85, 800),
-            wire(-85, -85, 470, 85),
-            wire(300, -85, 470, 400),
-            wire(-85, 470, 230, 640),
-        ];
-        (
-            p,
-            Solution {
-                shapes,
-                per_net: Vec::new(),
-            },
-            3,
-        )
     }
 
     #[test]

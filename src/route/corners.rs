@@ -145,7 +145,56 @@ pub(crate) fn close_corner_gaps(problem: &Problem, solution: &mut Solution) -> V
 
 #[cfg(test)]
 mod tests {
+    use super::super::check::check;
+    use super::super::testkit::{corner_hook, net};
+    use super::super::{RouteError, RouterKind};
     use super::*;
+
+    /// The hook's pinch between the arm's corner and the post's.
+    const HOOK_GAP: Rect = Rect {
+        x0: 230,
+        y0: 400,
+        x1: 300,
+        y1: 470,
+    };
+
+    #[test]
+    fn a_pinch_with_room_for_its_patch_is_closed() {
+        let (p, mut sol, _) = corner_hook();
+        assert!(!check(&p, &sol).is_empty(), "the hook must pinch before closing");
+        assert_eq!(close_corner_gaps(&p, &mut sol), vec![]);
+        let added = sol.shapes.last().unwrap();
+        assert_eq!(added.rect, patch(&HOOK_GAP, p.rules.li_width));
+        assert_eq!(check(&p, &sol), vec![]);
+    }
+
+    #[test]
+    fn a_pinch_whose_patch_would_crowd_another_net_is_refused_naming_it() {
+        let (mut p, mut sol, _) = corner_hook();
+        // Net B's pin keeps li1 spacing from every wire of A (170 nm from the arm and the
+        // post) but is 50 nm from the patch on both axes.
+        p.nets.push(net("B", RouterKind::Maze, &[]));
+        let pin = Rect::new(400, 570, 570, 740);
+        p.fixed.push(Shape {
+            layer: ShapeLayer::Li1,
+            rect: pin,
+            net: Some(1),
+        });
+        let before = sol.clone();
+        let failures = close_corner_gaps(&p, &mut sol);
+        assert_eq!(sol, before, "a refused pinch draws nothing");
+        assert_eq!(failures.len(), 1, "{failures:?}");
+        let failure = &failures[0];
+        assert_eq!(failure.net, 0);
+        assert_eq!(failure.reason, FailReason::CornerPinch(ShapeLayer::Li1, HOOK_GAP));
+        assert_eq!(failure.blockers.pins.iter().copied().collect::<Vec<_>>(), vec![1]);
+        let names = p.nets.iter().map(|n| n.name.clone()).collect();
+        let message = RouteError::new(failures, names, p.grid.clone()).to_string();
+        assert_eq!(
+            message,
+            "net A: li1 wires meet corner to corner across (0.23 0.40)-(0.30 0.47) um, closer than spacing, and the gap cannot be filled; blocked by net B pins"
+        );
+    }
 
     #[test]
     fn patch_covers_the_gap_and_reaches_into_both_wires() {

@@ -130,6 +130,7 @@ impl NetsNear {
 #[cfg(test)]
 mod tests {
     use super::super::geom::{Entry, SpacingIndex};
+    use super::super::testkit::fixed_seed;
     use super::*;
     use proptest::prelude::*;
 
@@ -146,6 +147,8 @@ mod tests {
     }
 
     proptest! {
+        #![proptest_config(fixed_seed(256))]
+
         /// Random wires (runs of any length on either layer, and vias) of random nets on a
         /// non-uniform grid, some then ripped up: every element's count matches the index.
         #[test]

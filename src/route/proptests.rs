@@ -1,11 +1,12 @@
 //! Property tests: on random grids with random blockages and 2-4 nets, each net on a
 //! random router (negotiated, maze or track), whatever `route_all` returns passes the
-//! independent checker (connected, legal) and is reproducible.
+//! independent checker (connected, legal) and is reproducible. The cases come from a fixed
+//! seed ([`fixed_seed`]).
 
 use proptest::prelude::*;
 
 use super::check::check;
-use super::testkit::{blockage, pad, problem};
+use super::testkit::{blockage, fixed_seed, pad, problem};
 use super::{route_all, Grid, NetSpec, Node, Problem, RLayer, RouterKind, Shape, WireRules};
 
 /// A random node as (ix, iy, on met1), reduced modulo the grid size when built.
@@ -102,7 +103,7 @@ fn build(spec: &Spec) -> Problem {
 }
 
 proptest! {
-    #![proptest_config(ProptestConfig { cases: 200, ..ProptestConfig::default() })]
+    #![proptest_config(fixed_seed(200))]
 
     #[test]
     fn every_negotiated_solution_is_legal_and_reproducible(spec in spec()) {
@@ -138,4 +139,14 @@ proptest! {
             }
         }
     }
+}
+
+#[test]
+fn the_cases_come_from_the_fixed_seed() {
+    use proptest::strategy::ValueTree;
+    use proptest::test_runner::TestRunner;
+    let first = |runner: &mut TestRunner| format!("{:?}", spec().new_tree(runner).unwrap().current());
+    let (mut a, mut b) = (TestRunner::new(fixed_seed(1)), TestRunner::new(fixed_seed(1)));
+    assert_eq!(first(&mut a), first(&mut b));
+    assert!(fixed_seed(1).failure_persistence.is_none());
 }
