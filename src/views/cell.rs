@@ -339,27 +339,6 @@ pub fn lef_size(lef: &str) -> Option<(f64, f64)> {
     Some((words.get(1)?.parse().ok()?, words.get(3)?.parse().ok()?))
 }
 
-/// Cell folders under `cells_root` that hold a committed `<cell>.lef` (the cells tests cover),
-/// sorted by name.
-pub fn cells_with_lef(cells_root: &Path) -> Vec<PathBuf> {
-    let mut dirs: Vec<PathBuf> = std::fs::read_dir(cells_root)
-        .map(|rd| {
-            rd.filter_map(|e| e.ok().map(|e| e.path()))
-                .filter(|p| {
-                    let short = p
-                        .file_name()
-                        .unwrap_or_default()
-                        .to_string_lossy()
-                        .into_owned();
-                    p.join(format!("{short}.lef")).is_file()
-                })
-                .collect()
-        })
-        .unwrap_or_default();
-    dirs.sort();
-    dirs
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;

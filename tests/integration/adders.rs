@@ -1,9 +1,9 @@
-//! The M2 adder bench end to end on the CI subset: kit fa_1 and our fa16_1 and fa28_1 at tt 1.8 V
-//! 27 C and 1.0 V -40 C re-simulated and held to the committed docs/m2/sweep.csv (same status,
-//! within 3 %), and xnx2_1 and fa28_1 correct while a copy with one contact removed is a FAIL
-//! that names the output.
+//! The M2 adder bench end to end on the CI subset: kit fa_1 and our fa16_1 and fa28_1
+//! at tt 1.8 V 27 C and 1.0 V -40 C re-simulated and held to the committed docs/m2/sweep.csv
+//! (same status, a FAIL with the same reason, figures within 3 %), and xnx2_1 and fa28_1
+//! correct while a copy with one contact removed is a FAIL that names the output.
 use gatelabs::adderbench::cells::{self, CellLogic, CellSource};
-use gatelabs::adderbench::report::read_csv;
+use gatelabs::adderbench::report::{read_csv, status_text};
 use gatelabs::adderbench::{run_point, Status, SweepPoint, FIRST_STEP_S};
 use gatelabs::charz::corner::Process;
 use gatelabs::signoff::{self, Edit, Rect};
@@ -22,7 +22,8 @@ fn buffer() -> String {
 }
 
 /// Re-simulates `cell` at `point` and holds it to its row in the committed docs/m2/sweep.csv:
-/// the same status, and delay, power and PDP within 3 % on a passing point.
+/// the same status; on a FAIL the same reason (see [`same_failure`]); and delay, power and PDP
+/// within 3 % wherever the committed row has them (a FAIL row keeps the transitions that did switch).
 fn reproduces_the_committed_sweep(cell: &str, point: SweepPoint) {
     let source = CellSource::parse(cell);
     let build = scratch(&format!("{}_{}", source.name(), point.name()));
@@ -31,6 +32,7 @@ fn reproduces_the_committed_sweep(cell: &str, point: SweepPoint) {
     let csv = Path::new("docs/m2/sweep.csv");
     let rows = read_csv(&std::fs::read_to_string(csv).unwrap(), csv).unwrap();
     let corner = &point.corner;
+    let at = format!("{} at {}", source.name(), point.name());
     let committed = rows
         .iter()
         .find(|w| {
@@ -39,21 +41,67 @@ fn reproduces_the_committed_sweep(cell: &str, point: SweepPoint) {
                 && w.temp_c == corner.temperature_c
                 && w.vdd == corner.supply_volts
         })
-        .unwrap_or_else(|| panic!("{} at {} in the committed sweep", source.name(), point.name()));
+        .unwrap_or_else(|| panic!("{at} in the committed sweep"));
+    let now = status_text(&r.status);
     match &r.status {
-        Status::Ok => assert_eq!(committed.status, "ok", "{} at {}: ok now", source.name(), point.name()),
-        Status::Fail(why) => {
-            assert!(committed.status.starts_with("FAIL"), "{} at {} fails now ({why}), committed ok", source.name(), point.name());
-            return;
+        Status::Ok => assert_eq!(committed.status, "ok", "{at}: ok now"),
+        Status::Fail(_) => {
+            assert!(committed.status.starts_with("FAIL"), "{at}: {now}, committed ok");
+            if let Err(why) = same_failure(&now, &committed.status) {
+                panic!("{at}: {why}\n  now:       {now}\n  committed: {}", committed.status);
+            }
         }
     }
-    let close = |now: f64, then: Option<f64>, what: &str| {
-        let then = then.unwrap_or_else(|| panic!("no committed {what}"));
-        assert!((now - then).abs() <= 0.03 * then, "{} at {} {what}: {now} now, {then} committed", source.name(), point.name());
+    let close = |now: Option<f64>, then: Option<f64>, what: &str| match (now, then) {
+        (Some(now), Some(then)) => {
+            assert!((now - then).abs() <= RELATIVE * then.abs(), "{at} {what}: {now} now, {then} committed")
+        }
+        (None, None) => {}
+        (now, then) => panic!("{at} {what}: {now:?} now, {then:?} committed"),
     };
-    close(r.worst_delay_s.unwrap() * 1e12, committed.worst_delay_ps, "delay (ps)");
-    close(r.average_power_w.unwrap() * 1e6, committed.avg_power_uw, "power (uW)");
-    close(r.pdp_j().unwrap() * 1e15, committed.pdp_fj, "PDP (fJ)");
+    close(r.worst_delay_s.map(|s| s * 1e12), committed.worst_delay_ps, "delay (ps)");
+    close(r.average_power_w.map(|w| w * 1e6), committed.avg_power_uw, "power (uW)");
+    close(r.pdp_j().map(|j| j * 1e15), committed.pdp_fj, "PDP (fJ)");
+}
+
+/// How far a re-simulated figure (delay, power, PDP, a settled level) may stray from the committed one.
+const RELATIVE: f64 = 0.03;
+
+/// Whether two FAIL texts name the same failure: word for word the same transition, output,
+/// way of failing and count of further failures, and every level in volts (a word with a
+/// decimal point, e.g. the 0.690 of "SUM at 0.690 V at the end of the slot") within [`RELATIVE`].
+fn same_failure(now: &str, committed: &str) -> Result<(), String> {
+    let (a, b): (Vec<&str>, Vec<&str>) = (now.split_whitespace().collect(), committed.split_whitespace().collect());
+    if a.len() != b.len() {
+        return Err(format!("{} words now, {} committed", a.len(), b.len()));
+    }
+    for (x, y) in a.iter().zip(&b) {
+        let level = |w: &str| w.contains('.').then(|| w.parse::<f64>().ok()).flatten();
+        match (level(x), level(y)) {
+            (Some(u), Some(v)) if (u - v).abs() <= RELATIVE * v.abs() => {}
+            (Some(u), Some(v)) => return Err(format!("level {u} V now, {v} V committed")),
+            _ if x == y => {}
+            _ => return Err(format!("'{x}' now where the committed text has '{y}'")),
+        }
+    }
+    Ok(())
+}
+
+#[test]
+fn failure_texts_compare_by_words_and_levels() {
+    let committed = "FAIL transition 1 (A/B/CIN=000 -> A/B/CIN=001): SUM at 0.690 V at the end of the slot; expected 1 (and 65 more)";
+    assert_eq!(same_failure(committed, committed), Ok(()));
+    assert_eq!(same_failure(&committed.replace("0.690", "0.700"), committed), Ok(()));
+    for damaged in [
+        committed.replace("0.690", "0.720"),
+        committed.replace("transition 1", "transition 2"),
+        committed.replace("SUM at", "COUT at"),
+        committed.replace("65 more", "64 more"),
+        committed.replace(" (and 65 more)", ""),
+        "FAIL transition 1 (A/B/CIN=000 -> A/B/CIN=001): SUM did not rise through 50 % (and 65 more)".to_string(),
+    ] {
+        assert!(same_failure(&damaged, committed).is_err(), "{damaged}");
+    }
 }
 
 /// The cold low-supply point of the CI subset: tt 1.0 V -40 C.

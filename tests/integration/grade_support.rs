@@ -82,18 +82,69 @@ pub struct ReasonSpec {
     pub contains: String,
 }
 
-/// Labs with a case folder.
+/// Every lab under labs/, or (outside CI) those `GRADE_CASES_LABS` names, comma-separated
+/// (a quick rerun after changing one). Panics naming any lab without grader cases.
 pub fn case_labs() -> Vec<String> {
-    let mut labs: Vec<String> = std::fs::read_dir(root().join("tests/cases"))
-        .unwrap()
-        .flatten()
-        .filter(|e| e.path().join("cases.toml").is_file())
-        // GRADE_CASES_LABS=a,b grades only those labs (a quick rerun after changing one).
-        .filter(|e| std::env::var("GRADE_CASES_LABS").map_or(true, |only| only.split(',').any(|l| e.file_name() == l)))
+    let (labs, missing) = labs_and_cases(&lab::default_labs_dir(), &root().join("tests/cases"));
+    assert!(missing.is_empty(), "labs without grader cases:\n{}", missing.join("\n"));
+    assert!(!labs.is_empty(), "no lab under labs/");
+    match crate::ci_scope::narrowed_from_env("GRADE_CASES_LABS") {
+        Some(only) => {
+            let unknown: Vec<&String> = only.iter().filter(|l| !labs.contains(l)).collect();
+            assert!(unknown.is_empty(), "GRADE_CASES_LABS names no lab: {unknown:?}");
+            only
+        }
+        None => labs,
+    }
+}
+
+/// The folders under `labs_dir`, sorted, and one line per lab without a `lab.toml` or
+/// without cases in `<cases_dir>/<lab>/cases.toml`.
+pub fn labs_and_cases(labs_dir: &Path, cases_dir: &Path) -> (Vec<String>, Vec<String>) {
+    let mut labs: Vec<String> = std::fs::read_dir(labs_dir)
+        .unwrap_or_else(|e| panic!("{}: {e}", labs_dir.display()))
+        .map(|e| e.unwrap())
+        .filter(|e| e.path().is_dir())
         .map(|e| e.file_name().to_string_lossy().into_owned())
         .collect();
     labs.sort();
-    labs
+    let mut missing = Vec::new();
+    for name in &labs {
+        if !labs_dir.join(name).join("lab.toml").is_file() {
+            missing.push(format!("{name}: no labs/{name}/lab.toml"));
+        }
+        let manifest = cases_dir.join(name).join("cases.toml");
+        match std::fs::read_to_string(&manifest) {
+            Err(_) => missing.push(format!("{name}: no {}", manifest.display())),
+            Ok(text) => match toml::from_str::<Manifest>(&text) {
+                Ok(m) if m.case.is_empty() => missing.push(format!("{name}: {} lists no case", manifest.display())),
+                Ok(_) => {}
+                Err(e) => missing.push(format!("{name}: {}: {e}", manifest.display())),
+            },
+        }
+    }
+    (labs, missing)
+}
+
+#[test]
+fn a_lab_without_grader_cases_is_named() {
+    let dir = tempfile::tempdir().unwrap();
+    let (labs, cases) = (dir.path().join("labs"), dir.path().join("cases"));
+    for lab in ["with_cases", "without_cases", "empty_cases"] {
+        std::fs::create_dir_all(labs.join(lab)).unwrap();
+        std::fs::write(labs.join(lab).join("lab.toml"), "").unwrap();
+    }
+    std::fs::create_dir_all(cases.join("with_cases")).unwrap();
+    std::fs::write(cases.join("with_cases/cases.toml"), "[[case]]\nname = \"reference\"\nsubmission = \"reference\"\n").unwrap();
+    std::fs::create_dir_all(cases.join("empty_cases")).unwrap();
+    std::fs::write(cases.join("empty_cases/cases.toml"), "case = []\n").unwrap();
+    let (names, missing) = labs_and_cases(&labs, &cases);
+    assert_eq!(names, ["empty_cases", "with_cases", "without_cases"]);
+    assert_eq!(missing.len(), 2, "{missing:?}");
+    assert!(missing[0].starts_with("empty_cases: ") && missing[0].ends_with("lists no case"), "{missing:?}");
+    assert!(missing[1].starts_with("without_cases: no "), "{missing:?}");
+    let (_, missing) = labs_and_cases(&lab::default_labs_dir(), &root().join("tests/cases"));
+    assert!(missing.is_empty(), "{missing:?}");
 }
 
 pub fn cases(lab: &str) -> Vec<Case> {

@@ -9,6 +9,7 @@ mod charz_cells;
 mod charz_inv;
 mod charz_support;
 mod charz_units;
+mod ci_scope;
 mod docs_format;
 mod docs_unmet;
 mod foundation;

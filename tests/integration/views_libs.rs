@@ -5,8 +5,9 @@
 //! (c) a library with one delay table halved fails (b); (d) every merged library and every
 //! cell file reads in OpenSTA and OpenROAD without warnings and OpenSTA times a small netlist
 //! of our cells; (e) merging keeps every value of every cell (liberty-db) and splitting the
-//! merged library gives the cell files back; a missing cell file is named. Only cells with a
-//! committed `.lef` are covered by (a)-(c).
+//! merged library gives the cell files back; a missing cell file is named. Every cell folder
+//! is covered (views_support fails on one without its committed `.lef`); a cell without arcs
+//! must be one of pass gates alone and a cell without state arcs one with a single input.
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::interpolation::{check_point, segment_midpoint};
 use gatelabs::charz::function::{sdf_condition, state_condition, InputState};
@@ -45,7 +46,7 @@ struct Fixture {
     cells: Vec<PreparedCell>,
 }
 
-/// Cells with a committed LEF, built, extracted and characterized at tt and ss (7x7).
+/// Every cell, built, extracted and characterized at tt and ss (7x7).
 fn fixture() -> &'static Fixture {
     static F: OnceLock<Fixture> = OnceLock::new();
     F.get_or_init(|| {
@@ -54,7 +55,7 @@ fn fixture() -> &'static Fixture {
         let _ = std::fs::remove_dir_all(tmp("views_libs_regen"));
         let start = Instant::now();
         let dirs = covered_cells();
-        assert!(!dirs.is_empty(), "no cell has a committed .lef");
+        assert!(!dirs.is_empty(), "no cell covered");
         let cells = prepare_cells(&dirs, &build, false).unwrap();
         let corners = datasheet_corners();
         let done =
@@ -220,43 +221,71 @@ fn halve_delay(library: &Path, cell: &str, when: Option<&InputState>, out: &Path
     out.to_path_buf()
 }
 
+/// Re-simulates `cell_rise` of `input`->`output` (in side state `when`, None: the default arc)
+/// at `corner` against `library`: within 10 % of the table, while a copy of `library` with that
+/// table halved fails.
+fn holds_and_a_halved_copy_fails(
+    spec: &CellSpec,
+    corner: &Corner,
+    library: &Path,
+    (input, output): (&str, &str),
+    when: Option<&InputState>,
+    work: &Path,
+) {
+    let c = check_at(spec, corner, library, input, output, when, &work.join("check"));
+    let state = when.map_or("default arc".to_string(), |s| format!("when {}", state_condition(s)));
+    println!(
+        "{} {input}->{output} {state} at {}: cell_rise at ({:.4} ns, {:.5} pF): table {:.5} ns, simulated {:.5} ns, error {:.2} %",
+        spec.name,
+        corner.name(),
+        c.slew_ns,
+        c.load_pf,
+        c.interpolated,
+        c.simulated,
+        100.0 * c.relative_error()
+    );
+    assert!(c.passes(), "{c:?}");
+    let damaged = halve_delay(library, &spec.name, when, &work.join("damaged").join(library.file_name().unwrap()));
+    let d = check_at(spec, corner, &damaged, input, output, when, &work.join("check_damaged"));
+    println!("  halved copy: error {:.1} %", 100.0 * d.relative_error());
+    assert!(!d.passes(), "a halved delay passed: {d:?}");
+}
+
+/// Whether every output of `cell` is a pass gate (three-state in its Verilog model): such a
+/// cell has no timing arcs, and its pass-gate reports stand in for them.
+fn only_pass_gate_outputs(cell: &PreparedCell) -> bool {
+    cell.view.logic.outputs.iter().all(|o| o.three_state.is_some())
+}
+
+/// The outputs of `cell`'s committed pass-gate report at `corner`, and its outputs, both sorted.
+fn pass_gate_report_outputs(cell: &PreparedCell, corner: &Corner) -> (Vec<String>, Vec<String>) {
+    let reports = passgate::read_reports(&root().join("cells").join(&cell.view.short), corner).unwrap();
+    let mut reported: Vec<String> = reports.iter().map(|r| r.path.output.clone()).collect();
+    let mut outputs: Vec<String> = cell.view.logic.outputs.iter().map(|o| o.name.clone()).collect();
+    reported.sort();
+    outputs.sort();
+    (reported, outputs)
+}
+
 #[test]
 fn one_arc_per_cell_resimulated_lands_within_ten_percent_and_a_halved_delay_fails() {
     let f = fixture();
-    let library = lib_dir().join(Corner::typical().library_file_name());
+    let corner = Corner::typical();
+    let library = lib_dir().join(corner.library_file_name());
     for cell in &f.cells {
         let spec = cell.spec();
         match first_arc(&library, &spec.name) {
             Some((input, output)) => {
-                let c = check(&spec, &library, &input, &output, &f.build.join("check"));
-                println!("{} {input}->{output} cell_rise at ({:.4} ns, {:.5} pF): table {:.5} ns, simulated {:.5} ns, error {:.2} %", spec.name, c.slew_ns, c.load_pf, c.interpolated, c.simulated, 100.0 * c.relative_error());
-                assert!(c.passes(), "{c:?}");
-                let damaged = halve_first_delay(
-                    &library,
-                    &spec.name,
-                    &f.build.join("damaged").join(library.file_name().unwrap()),
-                );
-                let d = check(
-                    &spec,
-                    &damaged,
-                    &input,
-                    &output,
-                    &f.build.join("check_damaged"),
-                );
-                println!("  halved copy: error {:.1} %", 100.0 * d.relative_error());
-                assert!(!d.passes(), "a halved delay passed: {d:?}");
+                holds_and_a_halved_copy_fails(&spec, &corner, &library, (&input, &output), None, &f.build.join("tt"));
             }
             None => {
-                assert!(
-                    !cell.view.logic.is_plain(),
-                    "{} has plain logic but no arc in {}",
-                    spec.name,
-                    library.display()
-                );
-                println!(
-                    "{}: no arcs (no plain logic); covered by its pass-gate report",
-                    spec.name
-                );
+                // No arc: legitimate only for a cell whose every output is a pass gate, and then
+                // its committed tt pass-gate report (regenerated and compared in
+                // committed_tt_and_ss_cell_files_equal_regenerated_ones) covers every output.
+                assert!(only_pass_gate_outputs(cell), "{} drives an output plainly but has no arc in {}", spec.name, library.display());
+                let (reported, outputs) = pass_gate_report_outputs(cell, &corner);
+                assert_eq!(reported, outputs, "{}: outputs in its committed tt pass-gate report", spec.name);
+                println!("{}: no arcs, every output a pass gate ({outputs:?}), each in its tt pass-gate report", spec.name);
             }
         }
     }
@@ -631,38 +660,38 @@ fn first_state_arc(library: &Path, cell: &str) -> Option<(String, String, InputS
 
 /// ss at -40 C was never re-simulated by CI before the state-dependent arcs: one state arc per
 /// cell there, against the same state alone, and a copy with that state's delay halved fails.
+/// A cell without state arcs is checked there too: a one-input cell (a level shifter's
+/// A -> X) on its only arc, a cell of pass gates alone by its pass-gate test re-run.
 #[test]
 fn one_state_dependent_arc_per_cell_resimulated_at_ss_n40c_and_a_halved_one_fails() {
     let f = fixture();
     let corner = Corner::new(gatelabs::charz::corner::Process::Ss, -40.0);
     let library = lib_dir().join(corner.library_file_name());
-    let mut checked = 0;
+    let work = f.build.join("ss_n40");
+    let mut state_arcs = 0;
     for cell in &f.cells {
         let spec = cell.spec();
-        let Some((input, output, state)) = first_state_arc(&library, &spec.name) else {
-            // A one-input cell (a level shifter's A -> X) has no side state to depend on.
-            assert!(!cell.view.logic.is_plain() || spec.inputs.len() < 2, "{} has plain logic but no state arc in {}", spec.name, library.display());
-            continue;
-        };
-        let work = f.build.join("check_ss_n40");
-        let c = check_at(&spec, &corner, &library, &input, &output, Some(&state), &work);
-        println!(
-            "{} {input}->{output} when {} at {}: table {:.5} ns, simulated {:.5} ns, error {:.2} %",
-            spec.name,
-            state_condition(&state),
-            corner.name(),
-            c.interpolated,
-            c.simulated,
-            100.0 * c.relative_error()
-        );
-        assert!(c.passes(), "{c:?}");
-        let damaged = halve_delay(&library, &spec.name, Some(&state), &f.build.join("damaged_ss_n40").join(library.file_name().unwrap()));
-        let d = check_at(&spec, &corner, &damaged, &input, &output, Some(&state), &f.build.join("check_ss_n40_damaged"));
-        println!("  halved copy: error {:.1} %", 100.0 * d.relative_error());
-        assert!(!d.passes(), "a halved state delay passed: {d:?}");
-        checked += 1;
+        if let Some((input, output, state)) = first_state_arc(&library, &spec.name) {
+            holds_and_a_halved_copy_fails(&spec, &corner, &library, (&input, &output), Some(&state), &work);
+            state_arcs += 1;
+        } else if only_pass_gate_outputs(cell) {
+            let fresh = passgate::test_cell(cell, &corner, &work.join("passgate")).unwrap();
+            let fresh_dir = work.join("passgate_reports").join(&cell.view.short);
+            passgate::write_reports(&fresh_dir, &corner, &fresh).unwrap();
+            let committed_dir = root().join("cells").join(&cell.view.short);
+            let committed = passgate::read_reports(&committed_dir, &corner).unwrap();
+            let (reported, outputs) = pass_gate_report_outputs(cell, &corner);
+            assert_eq!(reported, outputs, "{}: outputs in its committed {} pass-gate report", spec.name, corner.name());
+            assert_eq!(committed, passgate::read_reports(&fresh_dir, &corner).unwrap(), "{}: the pass-gate test at {} re-run", spec.name, corner.name());
+            println!("{}: no arcs; its pass-gate test at {} re-run equals the committed report", spec.name, corner.name());
+        } else {
+            // No side state to depend on only with a single independent input.
+            assert_eq!(cell.view.logic.inputs.len(), 1, "{} has inputs {:?} but no state arc in {}", spec.name, cell.view.logic.inputs, library.display());
+            let arc = first_arc(&library, &spec.name).unwrap_or_else(|| panic!("{}: no arc in {}", spec.name, library.display()));
+            holds_and_a_halved_copy_fails(&spec, &corner, &library, (&arc.0, &arc.1), None, &work);
+        }
     }
-    assert!(checked > 0, "no cell has a state-dependent arc");
+    assert!(state_arcs > 0, "no cell has a state-dependent arc");
 }
 
 /// Every committed library read by liberty-db: the kit's units, thresholds and delay model;
@@ -828,6 +857,13 @@ fn opensta_picks_the_state_arc_under_case_analysis() {
                     expected.push((tag, want, t.when.is_none()));
                 }
             }
+        }
+        if expected.is_empty() {
+            // No arc to time: legitimate only when every output is a pass gate (three-state).
+            let pass_gates = outputs.iter().all(|o| cell.pin.iter().any(|p| &p.name == *o && p.three_state.is_some()));
+            assert!(pass_gates, "{name} drives an output plainly but has no arc in {}", library.display());
+            println!("{name}: no arcs, every output a pass gate");
+            continue;
         }
         let text = run_tool("sta", &script, &dir);
         assert!(warnings(&text).is_empty(), "sta warnings:\n{text}");

@@ -1,28 +1,53 @@
-//! Shared helpers for the views tests: which cells they cover.
-use gatelabs::views::cell::cells_with_lef;
-use std::path::PathBuf;
+//! Shared helpers for the views tests: which cells they cover. Every folder under cells/ is
+//! a cell and must hold its committed `.sym` and `.lef`; one that lacks either fails every
+//! views test instead of dropping out.
+use crate::ci_scope::narrowed_from_env;
+use std::path::{Path, PathBuf};
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// Cells with a committed `.lef`, or the comma-separated list in `GATELABS_VIEWS_CELLS`.
+/// Every cell folder under cells/, or (outside CI) those `GATELABS_VIEWS_CELLS` names,
+/// comma-separated; a named cell may still lack its committed `.lef`.
 pub fn covered_cells() -> Vec<PathBuf> {
-    match std::env::var("GATELABS_VIEWS_CELLS") {
-        Ok(list) => list.split(',').map(|c| root().join("cells").join(c.trim())).collect(),
-        Err(_) => cells_with_lef(&root().join("cells")),
+    match narrowed_from_env("GATELABS_VIEWS_CELLS") {
+        Some(names) => names.iter().map(|c| root().join("cells").join(c)).collect(),
+        None => library_cells(),
     }
 }
 
-/// Every cell folder under cells/ with a `.sym` (the cells `make` builds), sorted.
+/// Every cell folder under cells/ (the cells `make` builds), sorted; panics naming any that
+/// lacks a committed view.
 pub fn library_cells() -> Vec<PathBuf> {
-    let mut dirs: Vec<PathBuf> = std::fs::read_dir(root().join("cells"))
-        .unwrap()
+    let (dirs, missing) = cell_folders(&root().join("cells"));
+    assert!(missing.is_empty(), "cell folders without their committed views: {}", missing.join(", "));
+    assert!(!dirs.is_empty(), "no cell folder under cells/");
+    dirs
+}
+
+/// The views a cell folder must hold, by extension.
+const COMMITTED_VIEWS: [&str; 2] = ["sym", "lef"];
+
+/// The folders under `cells_root`, sorted, and one line per missing view
+/// (`<cell>/<cell>.lef`).
+pub fn cell_folders(cells_root: &Path) -> (Vec<PathBuf>, Vec<String>) {
+    let mut dirs: Vec<PathBuf> = std::fs::read_dir(cells_root)
+        .unwrap_or_else(|e| panic!("{}: {e}", cells_root.display()))
         .map(|e| e.unwrap().path())
-        .filter(|p| p.join(format!("{}.sym", p.file_name().unwrap().to_string_lossy())).is_file())
+        .filter(|p| p.is_dir())
         .collect();
     dirs.sort();
-    dirs
+    let mut missing = Vec::new();
+    for dir in &dirs {
+        let short = dir.file_name().unwrap().to_string_lossy();
+        for ext in COMMITTED_VIEWS {
+            if !dir.join(format!("{short}.{ext}")).is_file() {
+                missing.push(format!("{short}/{short}.{ext}"));
+            }
+        }
+    }
+    (dirs, missing)
 }
 
 /// The committed cell Liberty files of [`library_cells`] merged into one library per corner
@@ -37,4 +62,21 @@ pub fn merged_lib_dir() -> PathBuf {
         dir
     })
     .clone()
+}
+
+#[test]
+fn a_cell_folder_without_its_committed_lef_is_named() {
+    let cells = tempfile::tempdir().unwrap();
+    for (short, views) in [("ok_1", &["sym", "lef"][..]), ("nolef_1", &["sym"][..])] {
+        let dir = cells.path().join(short);
+        std::fs::create_dir_all(&dir).unwrap();
+        for ext in views {
+            std::fs::write(dir.join(format!("{short}.{ext}")), "").unwrap();
+        }
+    }
+    let (dirs, missing) = cell_folders(cells.path());
+    assert_eq!(dirs.len(), 2);
+    assert_eq!(missing, vec!["nolef_1/nolef_1.lef".to_string()]);
+    let (_, missing) = cell_folders(&root().join("cells"));
+    assert!(missing.is_empty(), "{missing:?}");
 }

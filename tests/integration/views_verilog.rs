@@ -1,5 +1,5 @@
-//! The hand-written Verilog models against the Liberty functions: for every cell with a
-//! committed `.lef`, charz::verilog::check_model runs the model over every input vector
+//! The hand-written Verilog models against the Liberty functions: for every cell,
+//! charz::verilog::check_model runs the model over every input vector
 //! against the function in the committed tt Liberty files (merged). Vectors that break a declared
 //! complement (`HN must be the complement of H`) are never applied and are not compared;
 //! on vectors where a three-state output is disabled the model must give `z`.
