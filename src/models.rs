@@ -25,7 +25,7 @@ pub enum ModelSet {
 /// The set every simulation of the project uses.
 pub const CHOSEN: ModelSet = ModelSet::Continuous;
 
-/// ngspice settings the kit asks for (its `spinit`): HSPICE/analog compatibility, no model
+/// ngspice settings the kit asks for (its `spinit`): the `hsa` compatibility mode, no model
 /// checks; one thread, since we run many sessions in parallel.
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
 

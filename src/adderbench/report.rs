@@ -140,7 +140,10 @@ pub fn step_line(k: &StepCheck) -> String {
     }
 }
 
-/// The seed paper's Table 1 (0.18 um, HSPICE, 1.8 V, 50 MHz): name, power uW, delay ps, PDP fJ, devices.
+/// The seed the M2 bench follows, by its file name in the project's reference documents.
+pub const SEED_FILE: &str = "../shared/seeds/000_8df99b108cdb47c5.txt";
+
+/// Table 1 of [`SEED_FILE`] (1.8 V, 50 MHz): name, power uW, delay ps, PDP fJ, devices.
 const SEED_TABLE_1: [(&str, f64, f64, f64, u32); 4] = [
     ("[1] CPL + TG hybrid", 23.5, 445.0, 10.46, 26),
     ("[6] BBL-PT hybrid", 19.8, 493.0, 9.76, 23),
@@ -288,8 +291,8 @@ pub fn markdown(
             r.map_or("-", |r| if r.status == Status::Ok { "ok" } else { "FAIL" }),
         )?;
     }
-    writeln!(t, "\nBeside it, as context only, the seed's Table 1: **0.18 um CMOS, HSPICE**, 1.8 V, 50 MHz, room temperature (seed 000). Not SKY130 and not comparable number for number: another process, simulator and testbench sizing.\n")?;
-    writeln!(t, "| adder (seed 000, 0.18 um HSPICE) | power (uW) | delay (ps) | PDP (fJ) | transistors |\n|---|---|---|---|---|")?;
+    writeln!(t, "\nBeside it, as context only, Table 1 of the seed `{SEED_FILE}`: 1.8 V, 50 MHz, room temperature. Not SKY130 and not comparable number for number: another process, simulator and testbench sizing.\n")?;
+    writeln!(t, "| adder (seed Table 1) | power (uW) | delay (ps) | PDP (fJ) | transistors |\n|---|---|---|---|---|")?;
     for (name, p, d, pdp, n) in SEED_TABLE_1 {
         writeln!(t, "| {name} | {p} | {d} | {pdp} | {n} |")?;
     }

@@ -118,7 +118,7 @@ mod tests {
             names(parse_corners("ss_n40C_1v60").unwrap()),
             ["ss_n40C_1v60"]
         );
-        assert!(parse_corners("xx").is_err());
+        assert!(parse_corners("nokit").is_err());
     }
 
     #[test]

@@ -40,7 +40,8 @@ fn writes_the_spiceinit_the_tool_uses() {
 
 #[test]
 fn refuses_an_unknown_process() {
-    let out = spice_models(&["--process", "sf", "--temp", "27"]);
+    let out = spice_models(&["--process", "nokit", "--temp", "27"]);
     assert!(!out.status.success());
-    assert!(String::from_utf8_lossy(&out.stderr).contains("sf"));
+    let said = String::from_utf8_lossy(&out.stderr);
+    assert!(said.contains("nokit"), "{said}");
 }

@@ -15,8 +15,9 @@ the stack H falls too slowly at the slow cold corner). (A true DCVSL pull-down f
 H would need !A and !B, two more inverters; the feedback pfet does the cross-coupled
 load's work.) SUM: a transmission gate (nfet gated by HN, pfet by H) passes CIN while
 H = 0; while H = 1 an inverter on CIN, powered from H and HN instead of the rails, drives
-!CIN. COUT: transmission gates pass CIN while H = 1 and A while H = 0. Seventeen devices,
-one more than the paper's sixteen (the stack), and every output reaches the rails: each
+!CIN. COUT: transmission gates pass CIN while H = 1 and A while H = 0. Eighteen devices,
+two more than the sixteen of the seed `000_8df99b108cdb47c5.txt` (the stack; the H inverter's
+pfet has a second finger, drawn as a device of its own), and every output reaches the rails: each
 is passed through a full transmission gate or driven from H and HN, which are full swing.
 
 **Timing a chain of fa16_1.** COUT is CIN passed through a transmission gate, never
