@@ -22,7 +22,12 @@ Run the tests (what CI runs through `.ci/run`):
     make test
 
 It ends by printing `docs/unmet.md`, the one list of goals not yet met, each with its measured
-value (a test fails when a document states a miss the list lacks).
+value (a test fails when a document states a miss the list lacks). For a quick local rerun,
+`GATELABS_VIEWS_CELLS=<cell>,...` narrows the views tests and `GRADE_CASES_LABS=<lab>,...` the
+grader cases; under `CI=true` a test that sees either fails instead
+(`tests/integration/ci_scope.rs`). Every folder under `cells/` must hold its committed `.sym`
+and `.lef`, and every lab under `labs/` its grader cases in `tests/cases/<lab>/cases.toml`:
+one that lacks them fails the suite.
 
 `make test` prints each stage's wall time. CI gives it 60 minutes on as few as two cores, and
 the last recorded CI run took 3321 s (55 min), so the tests were reorganised without dropping
@@ -115,6 +120,25 @@ and what is left: `docs/m3.md`.
 OpenROAD on mixed unithd/double rows, a VDDL strap on met2 with its own pin, and signs off the
 merged GDS. The builder refuses a cell with a signal pin a block router cannot get out of
 (`Layout::pin_exit`; `docs/m3.md`, "Placement in context").
+
+## Seeds
+
+Every random choice has a fixed seed, so every run makes the same choices:
+
+- Router restarts (`src/route/negotiate.rs`, `restart_order`): restart `k` (1 to 5) shuffles
+  the nets, sorted by name, by xorshift64 seeded with `0x9E3779B97F4A7C15 * (k + 1)`.
+- Router property tests (`src/route/proptests.rs`, `src/route/near.rs`): proptest's ChaCha
+  generator seeded with `PROPTEST_SEED` = `0x676174656c616273` (`src/route/testkit.rs`,
+  `fixed_seed`), a fixed case count per test, no failure files written.
+- Router benchmarks (`benches/common/rng.rs`, SplitMix64): the random grids of
+  `benches/routers.rs` from seeds `0x5EED0130`, `0x5EED0131`, `0x5EED0132`; the sampled net
+  orders of `benches/route_orders.rs` (labs of more than 8 nets) from `0x5EED0011`.
+- Ripple-carry chains (`blocks/chains/flow.py`): the 50 random vector pairs from Python's
+  `random.Random(14)`.
+- OR_SEED: OR_SEED_VALUE (blocks/common/blockflow.py) <!-- TODO: the lead fills in the value -->
+
+Everything else is exhaustive: the grader, the adder bench and characterization apply every
+input vector (or every ordered pair) rather than a sample.
 
 ## Layout of the repository
 

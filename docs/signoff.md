@@ -147,7 +147,7 @@ The grader (`gatelabs grade`) uses the same screen and the same kit cover on eac
   (`abut::kit_array`, one layout, so each deck still runs twice per submission, not three
   times). Magic drc(full) does not check drawn NPC, so the npc case passes `drc_magic`.
 
-The references of all five labs still pass every check (`tests/integration/grade_cases.rs`). Cost: see
+The references of all five labs of that time still passed every check (every lab's does now) (`tests/integration/grade_cases.rs`). Cost: see
 docs/bench/grader.md (tg_1 reference alone 7.7 s before, 10.5 s after; a folder of 50 on four
 threads 4.0 s per submission before, 5.6 s after, in one session one after the other).
 `cargo test --release --test integration grade_cases::` pinned to two cores (`taskset -c 0,1`), before and

@@ -2,17 +2,19 @@
 
 Every goal the project set and has not met, with what was measured, where, and why. `make test`
 prints this file as its last stage; `tests/integration/docs_unmet.rs` fails when a goal row of
-docs/m2.md says `no`, or a cell row of docs/m2_cells.md says `missed`, and this list lacks it.
+docs/m2.md says `no`, a cell row of docs/m2_cells.md says `missed`, or docs/bench/*.md marks a
+goal `(missed: <goal>)`, and this list lacks it; a bench statement of a miss ("missed", "not
+met", "FAIL", ...) must carry that mark, or `(met since ...)` once a later change met it.
 No release is cut while a row stands here.
 
 | goal | measured | where | why |
 |---|---|---|---|
-| fa16_1 PDP <= 0.6 x kit fa_1 | 0.9771 fJ = 0.83 x fa_1's 1.178 fJ (tt 1.8 V 27 C) | docs/m2.md, docs/m2/sweep.csv | the TG carry and the H/HN inverters cost energy the 16-device paper cell does not show (docs/m2_cells.md, "fa16_1 PDP") |
-| fa16_1 correct at every sweep point | FAIL at tt -40 C 1.0 V: SUM at 0.690 V at the end of a slot (66 checks) | docs/m2.md | a pass output does not restore at 1.0 V and -40 C; the kit's fa_1 fails at that point too |
+| fa16_1 PDP <= 0.6 x kit fa_1 | 0.9771 fJ = 0.83 x fa_1's 1.178 fJ (tt 1.8 V 27 C) | docs/m2.md, docs/m2/sweep.csv, docs/bench/routers.md | the TG carry and the H/HN inverters cost energy the 16-device cell of the seed `000_8df99b108cdb47c5.txt` does not show (docs/m2_cells.md, "fa16_1 PDP") |
+| fa16_1 correct at every sweep point | FAIL at tt -40 C 1.0 V: SUM at 0.690 V at the end of a slot (66 checks) | docs/m2.md, docs/bench/routers.md | a pass output does not restore at 1.0 V and -40 C; the kit's fa_1 fails at that point too |
 | fa28_1 worst delay within 5 % of kit fa_1 at no more area | delay met (504.2 ps, -9.6 %); area 21.27 against 20.02 um^2 (17 sites against 16) | docs/m2.md, docs/m2_cells.md | the 28 devices with the COUT inverter in two fingers do not route in 16 sites (docs/m2_cells.md, "Routing the full adders, and the misses") |
 | ha_1 <= 10 sites | 11 sites | docs/m2_cells.md | the 10-site redraw left SUM an undriven pass output above max_transition at every corner |
 | xnx8_1 <= 7 sites | 9 sites | docs/m2_cells.md | the nine-device netlist's n graph has two components: 9 sites at least |
-| xnx2_1 shared-tail variant in 12 sites or fewer (issue 11) | does not route: no placement of 256 routes, and an exact check of the routing grid finds no wiring for the three closest; 14 sites stays | tests/cases/xnx2_1/shared_tail_12/README.md | one li1 track each side of the gate-contact row, and both the P/Q and X/XN pairs must cross within the same five columns |
+| xnx2_1 shared-tail variant in 12 sites or fewer (issue 11) | does not route: no placement of 256 routes, and an exact check of the routing grid finds no wiring for the three closest; 14 sites stays | tests/cases/xnx2_1/shared_tail_12/README.md, docs/bench/routers.md | one li1 track each side of the gate-contact row, and both the P/Q and X/XN pairs must cross within the same five columns |
 | every cell correct at every adder-sweep point | 15 of 221 points FAIL: every cell (kit cells too) at tt -40 C 1.0 V, cplsum_1 also at tt -40 C 1.2 V and tt 27 C 1.0 V | docs/m2.md | low supply and cold: pass outputs and the kit's own cells do not settle within the 10 ns slot |
 | OpenSTA within the chains' simulated CIN -> COUT | 59-64 % under the simulated rise of fa16_1's TG carry chain | docs/m2_chains.md | per-arc Liberty cannot see eight transmission gates in series as one RC line; the lab sheet says to buffer every 4 bits |
 | every M3 LEF with the VDDL met2 strip (issue 15) | isolo_1 and isohi_1 have none | cells/isolo_1/isolo_1.lef, cells/isohi_1/isohi_1.lef | they work in one domain (VPWR) and draw no VDDL |

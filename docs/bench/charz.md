@@ -14,7 +14,7 @@ RAYON_NUM_THREADS=2 cargo test --release --test integration views_libs:: -- --te
 
 ## Per cell and corner (tt_027C_1v80 and ss_125C_1v60)
 
-`charz_every_cell` (benches/measure/charz_every_cell.rs), all five cells from their extracted netlists. "sim share" is ngspice's own
+`charz_every_cell` (benches/measure/charz_every_cell.rs), the five cells of that time from their extracted netlists (it now runs every cell). "sim share" is ngspice's own
 "Total analysis time" over the wall time of its process; the rest is model loading and
 parsing (about 0.2 s per session with the combined-model includes).
 
@@ -52,9 +52,10 @@ build and extraction of all cells 1 s.
 
 ## CI (2 cores)
 
-The CI check (`tests/integration/views_libs.rs`) regenerates tt and ss_125C for every cell with a committed
-LEF, then re-simulates one arc per cell: **51-59 s for the regeneration on 2 threads, 57 s for
-the three views test binaries together** (`RAYON_NUM_THREADS=2`, `--test-threads=2`). The
+The CI check (`tests/integration/views_libs.rs`) regenerates tt and ss_125C for every cell (a cell folder
+without its committed LEF fails the views tests), then re-simulates one arc per cell. With the
+five cells of that time: **51-59 s for the regeneration on 2 threads, 57 s for the three views
+test binaries together** (`RAYON_NUM_THREADS=2`, `--test-threads=2`; one test binary now). The
 interpolation checks cost about 1 s each.
 
 Re-simulated arcs at the midpoint of index segment (3, 3) (slew 0.0807 ns, load 0.00583 pF),

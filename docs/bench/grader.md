@@ -73,7 +73,7 @@ contention every tool run stretches, so compare shares rather than seconds):
 
 `template` now runs the kit edge screen on the submission, and the abutment array of both DRC
 checks also places it beside the 22 kit cells covering every kit edge profile (still two
-deck runs per check). Measured with the same ignored test, `RAYON_NUM_THREADS=4`, the
+deck runs per check). Measured with the same measurement (then an ignored test, now `benches/measure`), `RAYON_NUM_THREADS=4`, the
 before build (main at 588ff3d) and the after build run one after the other in one session
 on the shared machine (load average 19-24 from other jobs, so absolute seconds are high):
 

@@ -1,7 +1,7 @@
 # Router benchmark
 
 `cargo bench --bench routers` (source: `benches/routers.rs`, plain `std::time`, release
-profile, default target CPU). Measured on an 8-core Intel Xeon VM, single-threaded.
+profile, default target CPU). Measured on an 8-core x86-64 VM, single-threaded.
 
 Setup per grid size: square grid of `side x side` nodes at pitch 340 nm (x) by 240 nm (y),
 SKY130 rules, default costs (`length 1/nm, bend 100, via 1000, met1 +1/nm`), 10% of nodes
@@ -49,8 +49,8 @@ a CI run used two other cores:
 | xnx2_1 | 11.98 | 8 |
 | all five | 21.4 | |
 
-All lab cells route together in about 21 ms on one core, well inside the one-second
-target. mux2i_1 and xnx2_1 cost most because their first pass (no pin landings reserved)
+The five lab cells of that time routed together in about 21 ms on one core, well inside the
+one-second target (the bench now lists every reference cell). mux2i_1 and xnx2_1 cost most because their first pass (no pin landings reserved)
 leaves a pin unreachable and the cell is routed again with landings reserved.
 
 ## Every net order of the lab skeletons
@@ -98,7 +98,7 @@ Reading the numbers:
 - Time (before the speed-up below): mean 78 ms per order on mux2i_1 (1.8x the maze router, which gives up early),
   20 ms on xnx2_1 (0.43x);
   the worst order took 2.2 s under this load, so the "< 1 s each" goal is met on average
-  but not for every order on a loaded machine.
+  but not for every order on a loaded machine (met since part f: every order under 1 s).
 - Sign-off is not part of this bench (Magic and KLayout take about 45 s a cell); the
   reference cells, rebuilt with the negotiated router, pass `gatelabs signoff` and the
   grader cases.
@@ -142,7 +142,7 @@ the same hour, depending on load):
 
 Mean time per order falls 1.8-2.8x; the worst mux2i_1 order falls 4.9x but, at this
 load, is still 1.1 s: "each order < 1 s" is met for cplsum_1, tgmaj_1 and xnx2_1, not
-quite for mux2i_1 under load. What is left is the wave itself and the number of
+quite for mux2i_1 under load (met since part f: every order under 1 s). What is left is the wave itself and the number of
 searches: mux2i_1's slowest orders run six script passes (pin-landing retries), two of
 them 64 negotiation rounds that end still sharing. (Part d below: the slowest mux2i_1
 order of every 7th now takes 0.23 s at two threads.)
@@ -281,7 +281,7 @@ Reading the numbers:
   both schedules (HN with COUT or CIN, SUM with CIN, A with B).
 - Every other lab keeps its legal count and, order for order, its wiring wherever the
   steep schedule settled (same mean length). mux2i_1 missed 20 of its 5760 sampled
-  orders before and after: not a negotiation failure but a pin exit ("pins S (or A1)
+  orders before and after (met since the pin-exit change below: all 5760 route): not a negotiation failure but a pin exit ("pins S (or A1)
   have no way out for a block router"): the script reserved the pin's first landing
   spot, the pin still had no exit, and the passes stopped there because a landing only
   moved on after a routing failure. A reserved landing still without a way out after a
@@ -411,7 +411,8 @@ on every 5th, three threads, had routed 1000 of 1000 for each).
   s. fa16_1 is the exception: mean 0.64 s, worst 7.8 s (its slowest order of the 1000-order
   run took 5.1 s alone on one core: eight passes whose negotiations all fail before the ninth
   pin-landing variant routes). So "100 % of orders" is met for every lab but fa16_1 (99.94
-  %), and "each in < 1 s" is not met for fa16_1 and the slowest full-adder orders. What is
+  %), and "each in < 1 s" is not met for fa16_1 and the slowest full-adder orders (met since
+  part f: all 5000 route, each under 1 s). What is
   left there is fa16_1's gentle negotiation itself, which settles in about one run in five.
 - Every reference cell's script now says `router negotiated` (ha_1 and the six M3 cells
   said `maze`): isohi_1, isolo_1 and lsdn_1 come out byte-identical; ha_1, lsiso_1, lsup_1
@@ -488,7 +489,8 @@ taps and in the array, LVS unique, unique against the kit, abutment screen 0 of 
 junctions and pairs clean), its grader cases pass (the m1_spacing island moved beside the
 new met1 wire at y 1.80-1.94), nine corners re-characterized (9 of 9), the adder bench
 re-run (only fa16_1's 17 rows changed: tt 1.8 V 27 C 478.4 ps / 0.9771 fJ against 486.6 ps
-/ 0.9949 fJ, 0.83 x kit fa_1's PDP; still FAIL only at tt -40 C 1.0 V), and its chains and
+/ 0.9949 fJ, 0.83 x kit fa_1's PDP (missed: fa16_1 PDP <= 0.6 x kit fa_1); still FAIL only at tt -40 C 1.0 V
+(missed: fa16_1 correct at every sweep point)), and its chains and
 the allcells block re-run and PASS (ripple4_fa16_1 CIN->COUT rise 1176 ps at tt, was 1194).
 
 **The bench** on the final code, `cargo bench --bench route_orders` in two runs one after
@@ -559,4 +561,5 @@ orders (`ROUTE_ORDERS_PEER_STRIDE=50`).
   is 52.44 um (53.09 in part e), fa28_1 63.67 (63.75), fa28_2 67.20 (67.02).
 - The xnx2_1 shared-tail variant at 12 sites (part c of the issue) still does not route with
   these restarts (`tests/cases/xnx2_1/shared_tail_12` still fails the build, P/Q and X/XN
-  sharing), as the exact check of its routing grid in that case's README predicts.
+  sharing), as the exact check of its routing grid in that case's README predicts (missed:
+  xnx2_1 shared-tail variant in 12 sites).
