@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/build/toolchain/bin:$(PATH)
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
 GATELABS := target/release/gatelabs
 
-.PHONY: all install cells libs check test temps bench measure block adders chains domains
+.PHONY: all install cells libs check test temps bench measure block adders chains domains blocks-refresh
 all: install cells check
 
 install:
@@ -56,6 +56,13 @@ adders: install
 
 chains: cells libs
 	@bash blocks/chains/run.sh all
+
+# The committed block reports (blocks/chains/<block>/, blocks/allcells/timing.rpt) replaced by a
+# fresh run's, block by block where the run passes, and the chain tables of docs/m2_chains.md and
+# docs/m2.md rewritten. Every other run, CI's included, writes under build/ and compares.
+blocks-refresh: cells libs
+	@bash blocks/chains/run.sh refresh
+	@bash blocks/allcells/run.sh refresh
 
 # The M3 cells among kit cells with a VDDL strap (blocks/domains; docs/m3.md, "Placement in context").
 domains: cells libs

@@ -6,7 +6,9 @@
 #   make -C blocks chains-damaged           4-bit kit chain routed with S1/S2 swapped: PASS = rejected
 #   make -C blocks domains                  M3 cells, VDDL strap, and the VDDL-VPWR short rejected
 #   make -C blocks domains-damaged          the same with lsup_1's X LEF pin moved: PASS = rejected
-.PHONY: allcells allcells-damaged chains chains-test chains-damaged domains domains-damaged clean
+#   make -C blocks refresh                  every chain and the allcells block, their committed
+#                                           reports replaced by this run's (make blocks-refresh)
+.PHONY: allcells allcells-damaged chains chains-test chains-damaged domains domains-damaged refresh clean
 RUN := $(CURDIR)/allcells/run.sh
 allcells:
 	$(RUN) real
@@ -22,5 +24,8 @@ domains:
 	$(CURDIR)/domains/run.sh
 domains-damaged:
 	$(CURDIR)/domains/run.sh damaged-lef
+refresh:
+	$(CURDIR)/chains/run.sh refresh
+	$(RUN) refresh
 clean:
 	rm -rf $(CURDIR)/../build/blocks

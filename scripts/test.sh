@@ -26,12 +26,19 @@ stage "integration tests (tools)" cargo test --release --test integration
 stage "build every cell, merge the Liberty files" make --no-print-directory cells libs
 # The block flows are single-threaded for most of their run (ORFS stages, Magic, KLayout,
 # netgen), so they run BLOCK_JOBS at a time (default 2, longest first); each one's log is
-# printed whole when it ends, with its time and the phase's wall time at the end.
+# printed whole when it ends, with its time and the phase's wall time at the end. Each flow runs
+# in its own folder under build/blocks/ and compares its reports with the committed copies
+# (`make blocks-refresh` rewrites those, never this script).
 blocks() {
   local jobs=${BLOCK_JOBS:-2} logs=build/test-logs start=$SECONDS failed=()
+  # Each flow's share of the cores this run may use (nproc follows taskset), at least one:
+  # ORFS's NUM_CORES, KLayout's thr and the chains' side-by-side ngspice runs take it in turn, so
+  # the BLOCK_JOBS flows together use no more threads than there are cores.
+  local share=$(( $(nproc) / jobs ))
+  [ "$share" -ge 1 ] || share=1
   rm -rf "$logs"; mkdir -p "$logs"
   local names=() cmds=()
-  add() { names+=("$1"); shift; cmds+=("$*"); }
+  add() { names+=("$1"); shift; cmds+=("$* --nproc $share"); }
   add "4-bit chains damaged: kit chain with swapped sums, our first chain cell with a moved LEF pin (must be rejected)" \
     bash blocks/chains/run.sh damaged
   local cell
@@ -39,7 +46,7 @@ blocks() {
     add "4-bit ripple-carry chain of $cell (OpenROAD, sign-off, STA, post-route ngspice)" bash blocks/chains/run.sh test --cell "$cell"
   done
   add "allcells block, our cells abutting each other" bash blocks/allcells/run.sh abutted
-  add "domains block (M3 cells, VDDL strap) and its VDDL-VPWR short (must be rejected)" bash blocks/domains/run.sh
+  add "domains block (M3 cells, VDDL strap) and its VDDL-VPWR short (must be rejected)" bash blocks/domains/run.sh test
   add "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real
   add "allcells block with a damaged LEF (must be rejected)" bash blocks/allcells/run.sh damaged
   add "allcells block abutting, one NPC band moved (must be rejected)" bash blocks/allcells/run.sh abutted-damaged
@@ -68,7 +75,7 @@ blocks() {
       fi
     done
   done
-  echo "=== block flows: ${#names[@]} in $((SECONDS - start)) s wall, $jobs at a time"
+  echo "=== block flows: ${#names[@]} in $((SECONDS - start)) s wall, $jobs at a time, $share cores each"
   if [ ${#failed[@]} -gt 0 ]; then
     printf 'FAILED: %s\n' "${failed[@]}"
     return 1

@@ -10,8 +10,13 @@ list's order and the flipped row above in reverse order (so b|a sits over a|b an
 rail), kit taps only at both ends, fixed before global placement (abut_place.tcl); the run then
 checks in 6_final.def that the rows are still abutting, nothing between them.
 
-Exit status: 0 on PASS, 1 on FAIL. With --damage the roles flip: a LEF pin of one of our cells is
-moved off its shape and the run must FAIL in sign-off (exit 0 if it did, 1 if the damage went unseen).
+OpenSTA's report is written to the work folder (timing.rpt); with --timing-report it is compared with
+that committed copy (blocks/common/compare_reports.py states the tolerances), or with --refresh
+replaces it.
+
+Exit status: 0 on PASS, 1 on FAIL, 3 when a tool had to be stopped (no verdict). With --damage the
+roles flip: a LEF pin of one of our cells is moved off its shape and the run must FAIL in sign-off
+(exit 0 if it did, 1 if the damage went unseen).
 
 Inputs for each cell name N listed in --cells (one a line, '#' comments; optional per-pin roles, see
 read_cell_list):
@@ -28,10 +33,12 @@ import shutil
 import sys
 import time
 
+sys.dont_write_bytecode = True  # no __pycache__ beside the sources: runs write only under build/
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "common"))
 from blockflow import (KIT, KIT_LIB, OURS, POWER_PINS, ROW_H, SITE_W, TIMES,  # noqa: E402
-                       damage_lef, floorplan, gds_top_cells, lib_cell_pins, log, log_times_and_checks, parse_lef_macro,
-                       route_and_sign_off, run, write_config)
+                       committed_copy, cores_available, damage_lef, exit_status, floorplan, found_faults, gds_top_cells,
+                       lib_cell_pins, log, log_times_and_checks, parse_lef_macro, passed, route_and_sign_off, run,
+                       write_config)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(HERE))
@@ -240,7 +247,9 @@ def check_abutted(text, rows, widths):
 # ---------------------------------------------------------------------------------------------
 # timing
 # ---------------------------------------------------------------------------------------------
-def sta(work, res, lib, report):
+def sta(work, res, lib):
+    """OpenSTA on the routed block, its report written to work/timing.rpt; the check cannot run
+    without the report or its wns line."""
     so = f"{work}/signoff"
     tcl = f"""
 read_liberty {KIT_LIB}
@@ -261,14 +270,17 @@ puts "==== end ===="
     run("opensta", ["sta", "-no_splash", "-exit", f"{so}/sta.tcl"], f"{work}/logs/sta.log")
     txt = open(f"{work}/logs/sta.log", errors="replace").read()
     m = re.search(r"^==== allcells.*?^==== end ====$", txt, re.M | re.S)
+    if not m:
+        return ("opensta", None, "no report between the ==== lines in logs/sta.log")
+    open(f"{work}/timing.rpt", "w").write(m.group(0) + "\n")
+    wns = re.search(r"^wns\s+(?:max\s+)?([-\d.]+)", m.group(0), re.M)
+    if not wns:
+        return ("opensta", None, "no `wns` line in logs/sta.log")
     errs = [l for l in txt.splitlines() if l.startswith("Error") or "[ERROR" in l]
-    wns = re.search(r"^wns\s+(?:max\s+)?([-\d.]+)", txt, re.M)
-    if m and report:
-        body = m.group(0)
-        os.makedirs(os.path.dirname(report), exist_ok=True)
-        open(report, "w").write(body + "\n")
     unconstrained = "No paths found" in txt
-    return (m is not None and not errs and not unconstrained), (float(wns.group(1)) if wns else None), errs, txt
+    ok = not errs and not unconstrained and float(wns.group(1)) >= 0
+    return ("opensta", ok, f"wns {wns.group(1)}" + ("; " + errs[0] if errs else "") +
+            ("; No paths found (unconstrained)" if unconstrained else ""))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -283,12 +295,20 @@ def main():
                     help="move a LEF pin of CELL (default its first output) off its shape; run must FAIL")
     ap.add_argument("--damage-npc", default=None, metavar="CELL",
                     help="move CELL's NPC band 0.2 um up in its GDS; the kit deck must report npc.1")
-    ap.add_argument("--timing-report", default=None, help="copy of the STA report (committed)")
-    ap.add_argument("--nproc", type=int, default=2)
+    ap.add_argument("--timing-report", default=None,
+                    help="the committed STA report this run's (work/timing.rpt) is compared with")
+    ap.add_argument("--refresh", action="store_true",
+                    help="replace the --timing-report file by this run's, if every other check passes")
+    ap.add_argument("--nproc", type=int, default=cores_available(),
+                    help="threads for ORFS (NUM_CORES) and KLayout (default: the cores this process may use)")
     ap.add_argument("--no-kit-buffer", action="store_true")
     ap.add_argument("--abut", action="store_true",
                     help="each cell twice, abutting each other directly in two fixed rows (see above)")
     a = ap.parse_args()
+    if a.timing_report and (a.damage or a.damage_npc):
+        ap.error("--timing-report is for the block itself, not a damaged copy")
+    if a.refresh and not a.timing_report:
+        ap.error("--refresh replaces the --timing-report file: name it")
 
     t_all = time.time()
     root = os.path.abspath(a.root)
@@ -364,21 +384,22 @@ def main():
                 moved = shift_in_def(def_text, rows[0][1], round(SITE_W * 1000))
                 seen, why = check_abutted(moved, rows, widths)
                 checks.append(("abutted rows, moved", not seen, f"{rows[0][1]} one site right: {why}"))
-        sok, wns, serrs, _ = sta(work, res, lib, a.timing_report if not (a.damage or a.damage_npc) else None)
-        checks.append(("opensta", sok and (wns is None or wns >= 0), f"wns {wns}" + ("; " + serrs[0] if serrs else "")))
+        checks.append(sta(work, res, lib))
+        if a.timing_report:
+            checks.append(committed_copy([(os.path.abspath(a.timing_report), f"{work}/timing.rpt")], checks, a.refresh))
 
     log_times_and_checks(t_all, checks)
-    passed = all(o for _, o, _ in checks)
-    summary = {"pass": passed, "checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
+    ok = passed(checks)
+    summary = {"pass": ok, "checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
                "times": TIMES, "damage": damage_note}
     json.dump(summary, open(f"{work}/summary.json", "w"), indent=1)
     if a.damage:
         # the damage must be caught by sign-off of a real GDS, not by a missing output
         signoff = {n: o for n, o, _ in checks}
-        caught = any(not signoff.get(k, True) for k in ("netgen lvs", "magic drc(full)", "klayout drc"))
+        caught = found_faults(checks, ("netgen lvs", "magic drc(full)", "klayout drc"))
         reached = "netgen lvs" in signoff
         if reached and caught:
-            log(f"RESULT: PASS (damaged copy rejected: {', '.join(k for k, o in signoff.items() if not o)} failed as required)")
+            log(f"RESULT: PASS (damaged copy rejected: {', '.join(caught)} failed as required)")
             return 0
         log("RESULT: FAIL (damaged copy was NOT rejected by DRC/LVS sign-off)" if reached else
             "RESULT: FAIL (damaged run did not reach sign-off; cannot show the check catches it)")
@@ -389,15 +410,15 @@ def main():
         reached = "klayout drc" in signoff
         npc1 = next((int(m.group(1)) for n, _, d in checks if n == "klayout drc"
                      for m in [re.search(r"\bnpc\.1:(\d+)", d)] if m), 0)
-        if reached and npc1 > 0 and signoff.get("abutted rows, moved", True):
+        if reached and npc1 > 0 and signoff.get("abutted rows, moved") is True:
             log(f"RESULT: PASS (damaged copy rejected: klayout drc reports npc.1 x{npc1} as required)")
             return 0
         log("RESULT: FAIL (the kit deck did not report npc.1 on the moved NPC band, or the row check missed a moved cell)" if reached else
             "RESULT: FAIL (damaged run did not reach sign-off; cannot show the check catches it)")
         return 1
-    log(f"RESULT: {'PASS' if passed else 'FAIL'} (allcells block, {len(cells)} cells: {' '.join(n for n, _ in cells)})")
-    return 0 if passed else 1
+    log(f"RESULT: {'PASS' if ok else 'FAIL'} (allcells block, {len(cells)} cells: {' '.join(n for n, _ in cells)})")
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(exit_status(main))

@@ -1,7 +1,10 @@
 #!/usr/bin/env bash
 # allcells block: place & route every row cell of our library through ORFS (sky130hd), then sign-off
 # of the merged GDS (Magic DRC, KLayout kit deck, Magic extraction + netgen LVS, OpenSTA).
-#   blocks/allcells/run.sh                 our cells (cells.txt)
+#   blocks/allcells/run.sh                 our cells (cells.txt); OpenSTA's report compared with the
+#                                          committed blocks/allcells/timing.rpt
+#   blocks/allcells/run.sh refresh         the same, the report copied over timing.rpt if the run passes
+#                                          (make blocks-refresh)
 #   blocks/allcells/run.sh damaged         our cells, one LEF pin moved off its shape: must be rejected
 #   blocks/allcells/run.sh abutted         each cell twice, abutting each other directly in two fixed
 #                                          rows (the second flipped), kit taps only at the ends; the list
@@ -17,9 +20,9 @@ py="$repo/.venv/bin/python"
 [ -x "$py" ] || py=python3
 mode="${1:-real}"; shift || true
 case "$mode" in
-  real)
+  real|refresh)
     exec "$py" "$here/flow.py" --cells "$here/cells.txt" --root "$repo" --tag real \
-      --timing-report "$here/timing.rpt" "$@" ;;
+      --timing-report "$here/timing.rpt" $([ "$mode" = refresh ] && echo --refresh) "$@" ;;
   damaged)
     first="$(grep -v '^\s*#' "$here/cells.txt" | awk 'NF{print $1; exit}')"
     exec "$py" "$here/flow.py" --cells "$here/cells.txt" --root "$repo" --tag real-damaged \
@@ -42,5 +45,5 @@ case "$mode" in
     grep -qx mux2i_1 "$repo/build/blocks/allcells/abut_damaged.txt" || { echo "mux2i_1 is not among the first 5 cells of cells.txt" >&2; exit 2; }
     exec "$py" "$here/flow.py" --cells "$repo/build/blocks/allcells/abut_damaged.txt" --root "$repo" --tag abutted-damaged --abut \
       --damage-npc mux2i_1 "$@" ;;
-  *) echo "usage: $0 [real|damaged|abutted|abutted-damaged] [flow.py args]" >&2; exit 2 ;;
+  *) echo "usage: $0 [real|refresh|damaged|abutted|abutted-damaged] [flow.py args]" >&2; exit 2 ;;
 esac

@@ -12,8 +12,11 @@ A block is `ripple<n>_<cell>` from one line of chains.txt (`<cell> <bits>...`). 
      then falling) and 50 random vector pairs; every output at the end of every vector checked
      against the Verilog model (iverilog on the same structural netlist with the cell's model);
      CIN -> COUT delay and energy per addition measured.
-Exit 0 on PASS, 1 on FAIL; last line `RESULT: ...`. With --damage the roles flip (exit 0 only if the
-damaged copy is rejected):
+  5. report.txt and timing_<corner>.rpt in the block's work folder (build/blocks/chains/<block>/),
+     compared with the committed copies in blocks/chains/<block>/ (blocks/common/compare_reports.py
+     states the tolerances); --refresh replaces the committed copies instead (make blocks-refresh).
+Exit 0 on PASS, 1 on FAIL, 3 when a tool had to be stopped (no verdict); last line `RESULT: ...`.
+With --damage the roles flip (exit 0 only if the damaged copy is rejected):
   --damage sum-swap   the netlist given to ORFS swaps S1 and S2: the layout signs off against its
                       own netlist, and only the post-route simulation against the model can see it;
   --damage lef        (our cells) the cell's LEF SUM pin moved off its shape, as for allcells: a
@@ -33,10 +36,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.dont_write_bytecode = True  # no __pycache__ beside the sources: runs write only under build/
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "common"))
 from blockflow import (KIT, KIT_LIB_DIR, OURS, PDK, PLAT, ROW_H, TIMES,  # noqa: E402
-                       damage_lef, floorplan, lib_cell_pins, log, log_times_and_checks, parse_lef_macro,
-                       route_and_sign_off, run, write_config)
+                       committed_copy, cores_available, damage_lef, exit_status, floorplan, found_faults,
+                       lib_cell_pins, log, log_times_and_checks, parse_lef_macro, passed, route_and_sign_off, run,
+                       write_config)
 
 REPO = os.path.dirname(os.path.dirname(HERE))
 FA_PINS = {"A": "input", "B": "input", "CIN": "input", "SUM": "output", "COUT": "output"}
@@ -274,17 +279,33 @@ def gatelabs_bin():
 
 
 def loose_bulks(spice, name, signals):
-    """Transistors of subckt `name` in `spice` whose body is not a supply port (or a resistor
-    fragment of one, `VSS.t3`): a body left floating simulates nonsense. [] when all are tied."""
+    """(transistor count, those whose body is not a supply port of subckt `name` nor a resistor
+    fragment of one, `VSS.t3`) in `spice`: a body left floating simulates nonsense."""
     ports = subckt_ports(spice, name) or []
     supplies = {p for p in ports if p not in signals}
-    loose = []
+    count, loose = 0, []
     for ln in open(spice):
         f = ln.split()
         if len(f) > 5 and f[0][0] in "Xx" and "fet" in f[5]:
+            count += 1
             if re.sub(r"\.[tn]\d+$", "", f[4]) not in supplies:
                 loose.append(f"{f[0]} body {f[4]}")
-    return loose
+    return count, loose
+
+
+def bodies_check(extracted, name, signals):
+    """The check that every transistor body of each extracted netlist is on a supply port; it
+    cannot run on a missing netlist or one without transistors."""
+    missing = [f for f in extracted if not os.path.isfile(f)]
+    if missing:
+        return ("extracted bodies", None, "no extracted netlist " + ", ".join(missing))
+    found = {f: loose_bulks(f, name, signals) for f in extracted}
+    empty = [f for f, (count, _) in found.items() if count == 0]
+    if empty:
+        return ("extracted bodies", None, "no transistor in " + ", ".join(empty))
+    loose = [f"{os.path.basename(f)}: {b}" for f, (_, bad) in found.items() for b in bad]
+    return ("extracted bodies", not loose, "every transistor body on a supply port" if not loose else
+            f"{len(loose)} bodies not on a supply port, first {loose[0]}")
 
 
 def subckt_ports(spice, name):
@@ -346,7 +367,7 @@ def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns, tag, 
     open(f"{d}/deck.spice", "w").write("\n".join(deck) + "\n")
     logf = f"{work}/logs/ngspice_{corner.name}{tag}.log"
     run(f"ngspice {corner.name}{tag} ({len(vec)} vectors, {period_ns:g} ns each, {os.path.basename(spice)})",
-        ["ngspice", "-b", "deck.spice"], logf, cwd=d, timeout=3600)
+        ["ngspice", "-b", "deck.spice"], logf, cwd=d)
     txt = open(logf, errors="replace").read()
     meas = {m.group(1).lower(): float(m.group(2))
             for m in re.finditer(r"^(\w+)\s*=\s*([-+\d.eE]+)", txt, re.M)}
@@ -364,7 +385,7 @@ def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns, tag, 
 
 
 # ---------------------------------------------------------------------------------------------
-def run_block(root, cell, bits, damage, nproc):
+def run_block(root, cell, bits, damage, nproc, refresh):
     design = block_name(cell.name, bits, cell.buffer)
     tag = design + (f"-damaged-{damage}" if damage else "")
     work = f"{REPO}/build/blocks/chains/{tag}"
@@ -430,22 +451,19 @@ def run_block(root, cell, bits, damage, nproc):
                 # the slowest path three times over, at least 2 ns, on a 0.5 ns grid
                 periods[corner.name] = max(2.0, math.ceil(6 * st["worst_last"]) / 2)
         c_only = f"{work}/signoff/pex/{design}_flat.pex.spice"
-        loose = [f"{os.path.basename(f)}: {b}" for f in (spice, c_only) if os.path.isfile(f)
-                 for b in loose_bulks(f, f"{design}_flat", ins + outs)]
-        checks.append(("extracted bodies", os.path.isfile(spice) and not loose,
-                       "every transistor body on a supply port" if not loose else
-                       f"{len(loose)} bodies not on a supply port, first {loose[0]}"))
-        if damage:
+        checks.append(bodies_check((spice, c_only), f"{design}_flat", ins + outs))
+        bodies_ok = checks[-1][1] is True
+        if damage and bodies_ok:
             # the body check must see a copy with one body cut loose
             bad_copy = f"{work}/damaged/{design}_flat.loose_body.spice"
             os.makedirs(os.path.dirname(bad_copy), exist_ok=True)
             text = open(spice).read()
             first = re.search(r"^(X\S*(?:\s+\S+){3}\s+)(\S+)(\s+sky130_fd_pr__nfet)", text, re.M)
             open(bad_copy, "w").write(text[:first.start(2)] + "cut_loose" + text[first.end(2):])
-            seen = loose_bulks(bad_copy, f"{design}_flat", ins + outs)
+            seen = loose_bulks(bad_copy, f"{design}_flat", ins + outs)[1]
             checks.append(("body check on a damaged copy", bool(seen), f"flagged {seen[:1]}" if seen else
                            "a body cut loose went unseen"))
-        runnable = [c for c in CORNERS if c.name in periods and os.path.isfile(spice) and not loose]
+        runnable = [c for c in CORNERS if c.name in periods and bodies_ok]
         if damage:
             # a damaged copy only has to be rejected: the first corner's simulation does that
             runnable = runnable[:1]
@@ -463,24 +481,33 @@ def run_block(root, cell, bits, damage, nproc):
         sims = {j[0].name + j[3]: r for j, r in zip(jobs, done)}
         for corner in (runnable if damage else CORNERS):
             if corner.name not in sims:
-                checks.append((f"ngspice {corner.name}", False, "no RC netlist or no STA delay for the period"))
+                checks.append((f"ngspice {corner.name}", None, "no RC netlist or no STA delay for the period"))
                 continue
             sim, serr = sims[corner.name]
             sim_c, serr_c = sims[corner.name + "_c_only"]
             sim_p, serr_p = sims[corner.name + "_propagate"]
             if sim is None or sim_c is None or sim_p is None:
-                checks.append((f"ngspice {corner.name}", False, serr or serr_c or serr_p))
+                checks.append((f"ngspice {corner.name}", None, serr or serr_c or serr_p))
                 continue
-            bad = [] if expect is None else [
+            if expect is None:
+                checks.append((f"ngspice {corner.name}", None, "no model outputs to compare with (logs/iverilog.log)"))
+                continue
+            bad = [
                 (k, p, sim["samples"][k][p], expect[k][p]) for k in range(len(vec)) for p in outs
                 if sim["samples"][k][p] != expect[k][p]] + [
                 (k, f"{p} ({tag})", r["samples"][k][p], expect[k][p]) for tag, r in (("C only", sim_c),
                                                                                      ("propagate", sim_p))
                 for k in range(3) for p in outs if r["samples"][k][p] != expect[k][p]]
-            checks.append((f"ngspice {corner.name}", expect is not None and not bad,
+            # a run whose outputs are right must also give every figure the report states
+            unmeasured = [f"{what} {e}" for what, r in (("CIN->COUT", sim_p), ("C-only CIN->COUT", sim_c))
+                          for e, v in r["delay_ps"].items() if v is None] + \
+                (["energy per addition"] if sim["energy_fj"] is None else [])
+            checks.append((f"ngspice {corner.name}", False if bad else None if unmeasured else True,
                            f"{len(vec)} vectors x {len(outs)} outputs (+ carry-propagate twice), "
                            f"{len(bad)} differ from the model" +
-                           ("; first: vector %d %s got %s want %s" % bad[0] if bad else "")))
+                           ("; first: vector %d %s got %s want %s" % bad[0] if bad else "") +
+                           (f"; not measured (logs/ngspice_{corner.name}*.log): {', '.join(unmeasured)}"
+                            if unmeasured else "")))
             st = report[f"sta_{corner.name}"]
             sta_ps = {e: st[f"cin_cout_{e}"] * 1000 for e in ("rise", "fall")}
             report[f"sim_{corner.name}"] = {"period_ns": periods[corner.name], "delay_ps": sim_p["delay_ps"],
@@ -493,32 +520,33 @@ def run_block(root, cell, bits, damage, nproc):
                     f"OpenSTA {sta_ps[e]:.1f} ps (STA vs sim {diff})")
             log(f"  {corner.name} energy per addition: {sim['energy_fj']} fJ")
 
+    if routed and not damage:
+        fresh = write_report(work, design, report, checks)
+        checks.append(committed_copy([(f"{HERE}/{design}/{os.path.basename(f)}", f) for f in fresh], checks, refresh))
     total = log_times_and_checks(t_all, checks)
     report.update({"checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
                    "times": TIMES[:], "total_s": total})
     json.dump(report, open(f"{work}/summary.json", "w"), indent=1)
-    passed = bool(checks) and all(o for _, o, _ in checks)
     if damage:
         verdict = {n: o for n, o, _ in checks}
-        decisive = ("netgen lvs", "magic drc(full)", "klayout drc", "ngspice tt", "ngspice ss")
-        failed = [k for k in decisive if verdict.get(k) is False]
+        failed = found_faults(checks, ("netgen lvs", "magic drc(full)", "klayout drc", "ngspice tt", "ngspice ss"))
         reached = "netgen lvs" in verdict
         # the sum-swap run also shows the body check failing on a copy with one body cut loose
-        body_seen = damage == "lef" or verdict.get("body check on a damaged copy", False)
+        body_seen = damage == "lef" or verdict.get("body check on a damaged copy") is True
         rejected = reached and bool(failed) and body_seen
         log(f"RESULT: {'PASS' if rejected else 'FAIL'} ({tag}: damaged copy " +
             (f"rejected by {', '.join(failed)})" if rejected else "NOT rejected by sign-off or simulation)"))
         return rejected, report
-    if passed and not damage:
-        write_committed_report(design, report)
-    log(f"RESULT: {'PASS' if passed else 'FAIL'} ({tag})")
-    return passed, report
+    ok = passed(checks)
+    log(f"RESULT: {'PASS' if ok else 'FAIL'} ({tag})")
+    return ok, report
 
 
-def write_committed_report(design, r):
-    """blocks/chains/<block>/report.txt: the short numbers a reader needs (committed)."""
-    d = f"{HERE}/{design}"
-    os.makedirs(d, exist_ok=True)
+def write_report(work, design, r, checks):
+    """The short numbers a reader needs, report.txt, and OpenSTA's paths per corner, timing_<corner>.rpt,
+    written into the work folder (blocks/chains/<block>/ holds the committed copies). Returns their paths."""
+    def ps(v):
+        return "n/a" if v is None else f"{v:.1f}"
     lines = [f"# {design}: {r['bits']}-bit ripple-carry adder of {r['cell']} (blocks/chains/flow.py)",
              f"cell area {r['cell_area_um2']:.1f} um^2" + (f" including {r['buffers']}" if r["buffers"] else "")]
     for c in CORNERS:
@@ -529,17 +557,18 @@ def write_committed_report(design, r):
         for e in ("rise", "fall"):
             m, s = sim["delay_ps"][e], sim["sta_ps"][e]
             diff = "n/a" if m is None else f"{(s - m) / m * 100:+.1f} %"
-            mc = sim["c_only_delay_ps"][e]
-            lines.append(f"  CIN->COUT {e}: ngspice RC {m:.1f} ps (C only {mc:.1f} ps), OpenSTA {s:.1f} ps, "
-                         f"STA vs sim {diff}")
+            lines.append(f"  CIN->COUT {e}: ngspice RC {ps(m)} ps (C only {ps(sim['c_only_delay_ps'][e])} ps), "
+                         f"OpenSTA {s:.1f} ps, STA vs sim {diff}")
         lines.append(f"  worst -> S{r['bits'] - 1}: OpenSTA {st['worst_last'] * 1000:.1f} ps from {st['worst_last_from']}")
-        lines.append(f"  energy per addition (random vectors): {sim['energy_fj']:.1f} fJ")
+        lines.append(f"  energy per addition (random vectors): {ps(sim['energy_fj'])} fJ")
         lines.append(f"  vectors: {len(vectors(r['bits']))} at {sim['period_ns']:g} ns, {sim['mismatches']} outputs differ from the model")
-    lines.append("checks: " + ", ".join(f"{c['check']} {'ok' if c['ok'] else 'FAIL'}" for c in r["checks"]))
-    open(f"{d}/report.txt", "w").write("\n".join(lines) + "\n")
+    lines.append("checks: " + ", ".join(f"{n} {'ok' if o else 'FAIL'}" for n, o, _ in checks))
+    written = [f"{work}/report.txt"]
+    open(written[0], "w").write("\n".join(lines) + "\n")
     for c in CORNERS:
-        if r.get(f"sta_{c.name}"):
-            open(f"{d}/timing_{c.name}.rpt", "w").write(r[f"sta_{c.name}"]["report"] + "\n")
+        written.append(f"{work}/timing_{c.name}.rpt")
+        open(written[-1], "w").write(r.get(f"sta_{c.name}", {}).get("report", "") + "\n")
+    return written
 
 
 def main():
@@ -549,9 +578,16 @@ def main():
     ap.add_argument("--cell", action="append", help="only these cells (repeatable)")
     ap.add_argument("--root", default=REPO, help="tree holding build/cells/, build/lib/ and cells/")
     ap.add_argument("--damage", choices=["sum-swap", "lef"], help="run a damaged copy; PASS = rejected")
-    ap.add_argument("--nproc", type=int, default=2)
+    ap.add_argument("--nproc", type=int, default=cores_available(),
+                    help="threads for ORFS (NUM_CORES) and KLayout, and ngspice runs side by side "
+                         "(default: the cores this process may use)")
+    ap.add_argument("--refresh", action="store_true",
+                    help="replace each block's committed report (blocks/chains/<block>/) by this run's, "
+                         "if every other check passes, instead of comparing them")
     ap.add_argument("--names", action="store_true", help="print the selected cells, one per line, and stop")
     a = ap.parse_args()
+    if a.refresh and a.damage:
+        ap.error("--refresh is for the blocks themselves, not their damaged copies")
     todo = [(c, b, buf) for c, b, buf in read_chain_list(a.list)
             if (not a.bits or b in a.bits) and (not a.cell or c in a.cell or short(c) in a.cell)]
     if a.names:
@@ -571,7 +607,7 @@ def main():
                 log("  input problem: " + p)
             results.append((block_name(name, bits, buffer), False))
             continue
-        ok, _ = run_block(os.path.abspath(a.root), cell, bits, a.damage, a.nproc)
+        ok, _ = run_block(os.path.abspath(a.root), cell, bits, a.damage, a.nproc, a.refresh)
         results.append((block_name(name, bits, buffer), ok))
     log("")
     for n, ok in results:
@@ -583,4 +619,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(exit_status(main))

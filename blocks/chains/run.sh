@@ -2,12 +2,16 @@
 # Ripple-carry chains (blocks/chains/chains.txt): ORFS place & route, sign-off, OpenSTA and
 # post-route ngspice of each block.
 #   blocks/chains/run.sh test       4-bit blocks (make test)
-#   blocks/chains/run.sh all        every width (make chains), then the tables of docs/m2_chains.md
-#                                   and the chain table in docs/m2.md
+#   blocks/chains/run.sh all        every width (make chains)
+#   blocks/chains/run.sh refresh    every width, each passing block's report copied over its committed
+#                                   copy in blocks/chains/<block>/, then the tables of docs/m2_chains.md
+#                                   and the chain table in docs/m2.md (make blocks-refresh)
 #   blocks/chains/run.sh names      the cells of the 4-bit blocks, one per line (make test runs them side by side)
 #   blocks/chains/run.sh damaged    4-bit kit chain routed with S1/S2 swapped, and the 4-bit chain of
 #                                   our first cell with its SUM LEF pin moved: both must be rejected
-# Extra arguments go to flow.py (e.g. --cell fa16_1, --damage lef). Last line: RESULT: PASS|FAIL.
+# Every block's report is written under build/blocks/chains/<block>/ and, except in refresh, compared
+# with the committed copy. Extra arguments go to flow.py (e.g. --cell fa16_1, --nproc 1). Last line:
+# RESULT: PASS|FAIL.
 set -euo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
 repo="$(cd "$here/../.." && pwd)"
@@ -17,12 +21,13 @@ mode="${1:-test}"; shift || true
 case "$mode" in
   test)    exec "$py" "$here/flow.py" --bits 4 "$@" ;;
   names)   exec "$py" "$here/flow.py" --bits 4 --names "$@" ;;
-  all)     rc=0; "$py" "$here/flow.py" "$@" || rc=$?
-           "$py" "$here/table.py" --write "$repo/docs/m2_chains.md" --write "$repo/docs/m2.md"; exit $rc ;;
+  all)     exec "$py" "$here/flow.py" "$@" ;;
+  refresh) "$py" "$here/flow.py" --refresh "$@"
+           exec "$py" "$here/table.py" --write "$repo/docs/m2_chains.md" --write "$repo/docs/m2.md" ;;
   damaged) rc=0; "$py" "$here/flow.py" --bits 4 --cell sky130_fd_sc_hd__fa_1 --damage sum-swap "$@" || rc=$?
            # the first of our cells in the list (if any): its 4-bit chain with the SUM LEF pin moved
            own="$(grep -v '^\s*#' "$here/chains.txt" | awk 'NF && $1 !~ /^sky130_fd_sc_hd__/ {print $1; exit}')"
            if [ -n "$own" ]; then "$py" "$here/flow.py" --bits 4 --cell "$own" --damage lef "$@" || rc=$?; fi
            exit $rc ;;
-  *) echo "usage: $0 [test|names|all|damaged] [flow.py args]" >&2; exit 2 ;;
+  *) echo "usage: $0 [test|names|all|refresh|damaged] [flow.py args]" >&2; exit 2 ;;
 esac

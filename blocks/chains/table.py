@@ -10,6 +10,7 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.dont_write_bytecode = True  # no __pycache__ beside the sources: runs write only under build/
 sys.path.insert(0, HERE)
 from flow import REPO, block_name, read_chain_list  # noqa: E402
 
@@ -83,6 +84,11 @@ def main():
     if not a.write:
         print("\n".join(tables.values()), end="")
         return 0
+    # n/a in a written table only for a width chains.txt does not list, never for a block not run
+    unrun = [block_name(*c) for c in chains if summary(*c) is None]
+    if unrun:
+        sys.exit("no passing run (build/blocks/chains/<block>/summary.json) of " + ", ".join(unrun) +
+                 ": nothing written")
     for doc in a.write:
         text = open(doc).read()
         found = [k for k, (begin, end) in MARKERS.items() if begin in text and end in text]

@@ -4,15 +4,22 @@ and route on sky130hd of a hand-written structural netlist, then sign-off of the
 OpenROAD's powered netlist; plus the damaged-LEF helper that proves sign-off catches a bad pin.
 
 Every verdict is parsed from tool output (ORFS, netgen and klayout exit 0 on failure). Every step
-writes under the caller's work folder and records its wall time in TIMES.
+writes under the caller's work folder and records its wall time in TIMES (for information only:
+no verdict depends on it). A check is (name, ok, detail) with ok True, False (the check ran and
+found a fault) or None (its input is missing, so it could not run): None fails a block like False,
+but never counts as a damaged copy rejected.
 """
 import math
 import os
 import re
+import shutil
+import signal
 import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
+
+from compare_reports import compare
 
 COMMON = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(COMMON))
@@ -30,22 +37,61 @@ NETGEN_SETUP = f"{PDK}/sky130A/libs.tech/netgen/sky130A_setup.tcl"
 SITE_W, ROW_H = 0.46, 2.72
 POWER_PINS = {"VPWR", "VGND", "VPB", "VNB"}
 
+# detailed_route's seed: ORFS passes -or_seed only when OR_SEED is set, and OpenROAD 26Q2's
+# detailed_route then uses -1 (`info body detailed_route`), so stating that value keeps the routing.
+OR_SEED = -1
+# Only so that a wedged tool cannot stall a run for ever: the longest tool runs of a CI block stage
+# on two cores (ORFS, ngspice on a 4-bit chain) took under 100 s. Its expiry is an
+# InfrastructureError naming the tool, never a verdict on the block.
+HANG_GUARD_S = 45 * 60
+
 TIMES = []  # (stage, seconds)
+
+
+class InfrastructureError(Exception):
+    """A tool that had to be stopped: the run has no verdict."""
 
 
 def log(msg):
     print(msg, flush=True)
 
 
-def run(stage, cmd, logfile, cwd=None, env=None, timeout=1800):
-    """Run cmd, output into logfile; record the wall time of the stage."""
+def cores_available():
+    """The cores this process may run on (taskset narrows them)."""
+    return len(os.sched_getaffinity(0))
+
+
+def run(stage, cmd, logfile, cwd=None, env=None):
+    """Run cmd to its end, output into logfile; record the wall time of the stage. A tool still
+    running after HANG_GUARD_S is stopped with all its children and raises InfrastructureError."""
     t0 = time.time()
     with open(logfile, "w") as f:
-        p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=env, timeout=timeout)
+        # its own process group, so that stopping it stops ORFS's make and the tools make starts
+        p = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=env, start_new_session=True)
+        try:
+            p.wait(timeout=HANG_GUARD_S)
+        except subprocess.TimeoutExpired:
+            os.killpg(p.pid, signal.SIGKILL)
+            p.wait()
+            raise InfrastructureError(f"{cmd[0]} ({stage}) was still running after {HANG_GUARD_S} s "
+                                      f"and was stopped; its log: {logfile}")
+        except BaseException:
+            os.killpg(p.pid, signal.SIGKILL)
+            raise
     dt = time.time() - t0
     TIMES.append((stage, dt))
     log(f"  [{dt:7.1f} s] {stage}  (rc={p.returncode}, log {os.path.relpath(logfile, REPO)})")
     return p.returncode
+
+
+def exit_status(main):
+    """A flow's exit status from its main(): 0 PASS, 1 FAIL; a tool stopped by the hang guard ends
+    the run with `RESULT: ERROR` and status 3, neither PASS nor FAIL."""
+    try:
+        return main()
+    except InfrastructureError as e:
+        log(f"RESULT: ERROR (infrastructure, no verdict: {e})")
+        return 3
 
 
 
@@ -206,6 +252,7 @@ export REMOVE_ABC_BUFFERS = 0
 export TNS_END_PERCENT = 100
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
+export OR_SEED = {OR_SEED}
 """ + extra
     path = f"{work}/config.mk"
     open(path, "w").write(cfg)
@@ -255,11 +302,13 @@ def orfs_results(work, design):
 
 
 def orfs_route_drc(work, design):
-    """Violation count of the detailed router's final report (0 if the report is empty/missing)."""
+    """The router DRC check: violations in the detailed router's final report (ORFS writes it,
+    empty when there are none); None when the report is missing."""
     rpt = f"{work}/orfs/reports/sky130hd/{design}/base/5_route_drc.rpt"
     if not os.path.isfile(rpt):
-        return 0
-    return sum(1 for l in open(rpt) if l.startswith("violation type") or l.strip().startswith("violation type"))
+        return ("router drc", None, f"no {os.path.relpath(rpt, work)}: the detailed router wrote no report")
+    n = sum(1 for l in open(rpt) if l.strip().startswith("violation type"))
+    return ("router drc", n == 0, f"{n} violations in 5_route_drc.rpt")
 
 
 def orfs_errors(work):
@@ -349,15 +398,17 @@ puts "MAGIC_EXT_MS [expr {{[::tcl::clock::milliseconds] - $t1}}]"
     return count, cats, os.path.isfile(f"{so}/{design}.ext.spice")
 
 
-def klayout_drc(work, design, gds):
+def klayout_drc(work, design, gds, nproc):
+    """The kit deck on gds with nproc threads: (item count, {category: count}); (None, {}) when
+    KLayout wrote no report or logged an error."""
     rpt = f"{work}/signoff/klayout_drc.lyrdb"
     if os.path.exists(rpt):
         os.remove(rpt)
     run("klayout drc (sky130A_mr, feol+beol+offgrid)",
         ["klayout", "-b", "-r", KLAYOUT_DECK, "-rd", f"input={gds}", "-rd", f"top_cell={design}",
-         "-rd", f"report={rpt}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=2"],
+         "-rd", f"report={rpt}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={nproc}"],
         f"{work}/logs/klayout_drc.log")
-    if not os.path.isfile(rpt):
+    if not os.path.isfile(rpt) or re.search(r"^ERROR", open(f"{work}/logs/klayout_drc.log", errors="replace").read(), re.M):
         return None, {}
     items = ET.parse(rpt).getroot().findall("./items/item")
     cats = {}
@@ -396,7 +447,8 @@ def cdl_to_spice(cdl, out):
 
 def netgen_lvs(work, design, cdls):
     """LVS of the extracted block against OpenROAD's powered netlist; kit cells from the kit
-    SPICE, ours from {name: cdl}. Returns (unique match, summary line)."""
+    SPICE, ours from {name: cdl}. Returns (unique match, summary line); None for the match when
+    netgen wrote no verdict."""
     so = f"{work}/signoff"
     ours = []
     for name, cdl in cdls.items():
@@ -413,12 +465,14 @@ lvs "$c1 {design}" "$c2 {design}" {NETGEN_SETUP} {so}/lvs.txt -json
     open(f"{so}/lvs.tcl", "w").write(script)
     run("netgen lvs", ["netgen", "-batch", "source", f"{so}/lvs.tcl"], f"{work}/logs/netgen.log", cwd=so)
     if not os.path.isfile(f"{so}/lvs.txt"):
-        return False, "no lvs.txt"
+        return None, f"netgen wrote no {so}/lvs.txt (logs/netgen.log)"
     txt = open(f"{so}/lvs.txt", errors="replace").read()
     final = re.findall(r"^Final result:.*$", txt, re.M)
-    ok = bool(final) and final[-1].startswith("Final result: Circuits match uniquely.") \
+    if not final:
+        return None, f"no 'Final result' line in {so}/lvs.txt"
+    ok = final[-1].startswith("Final result: Circuits match uniquely.") \
         and "Property errors were found" not in txt and "failed pin matching" not in txt
-    summary = final[-1] if final else "no 'Final result' line"
+    summary = final[-1]
     # which circuits failed: the "Circuit 1: X | Circuit 2: X" header before each verdict
     bad, cur = [], None
     for l in txt.splitlines():
@@ -442,24 +496,62 @@ def route_and_sign_off(work, design, cfg, nproc, cdls, pex=False):
     errs = orfs_errors(work)
     if not os.path.isfile(gds):
         return [("orfs", False, (why + "; " if why else "no 6_final.gds; ") + "; ".join(errs[:3]))], res, False
-    rdrc = orfs_route_drc(work, design)
     checks = [("orfs", not errs, f"6_final.gds written; {len(errs)} ERROR lines" + (": " + errs[0] if errs else "")),
-              ("router drc", rdrc == 0, f"{rdrc} violations in 5_route_drc.rpt")]
+              orfs_route_drc(work, design)]
     count, cats, ext_ok = magic(work, design, gds, pex)
-    checks.append(("magic drc(full)", count == 0, f"{count} errors" + ("; " + "; ".join(cats[:6]) if cats else "")))
-    kcount, kcats = klayout_drc(work, design, gds)
-    checks.append(("klayout drc", kcount == 0,
-                   f"{kcount} items" + ("; " + ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items())) if kcats else "")))
+    checks.append(drc_check("magic drc(full)", count, "; ".join(cats[:6]), "Magic wrote no signoff/magic_drc.txt (logs/magic.log)"))
+    kcount, kcats = klayout_drc(work, design, gds, nproc)
+    checks.append(drc_check("klayout drc", kcount, ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items())),
+                            "KLayout wrote no report or logged an ERROR (logs/klayout_drc.log)"))
     if powered_netlist(work, res) and ext_ok:
         lok, lsum = netgen_lvs(work, design, cdls)
     else:
-        lok, lsum = False, "no extraction or no powered netlist"
+        lok, lsum = None, "no extraction or no powered netlist (logs/magic.log, logs/write_pwr.log)"
     checks.append(("netgen lvs", lok, lsum))
     return checks, res, True
 
 
+def drc_check(name, count, categories, missing):
+    """A DRC check from an error count; None when the tool gave none (missing says why)."""
+    if count is None:
+        return (name, None, missing)
+    return (name, count == 0, f"{count} errors" + (f"; {categories}" if categories else ""))
+
+
+def passed(checks):
+    """Every check ran and passed (and there is at least one)."""
+    return bool(checks) and all(o is True for _, o, _ in checks)
+
+
+def found_faults(checks, names):
+    """Those of names whose check ran and found a fault: what may count as a damaged copy
+    rejected (a check that could not run rejects nothing)."""
+    verdict = {n: o for n, o, _ in checks}
+    return [n for n in names if verdict.get(n) is False]
+
+
+def committed_copy(pairs, checks, refresh):
+    """The check of a block's committed reports, pairs of (committed file, fresh file under build/).
+    Without refresh, every pair is compared within the stated tolerances (compare_reports.py).
+    With refresh, the fresh files replace the committed ones, only if every other check passed."""
+    name = "committed report"
+    if refresh:
+        if not passed(checks):
+            return (name, None, "not refreshed: the run did not pass")
+        for committed, fresh in pairs:
+            os.makedirs(os.path.dirname(committed), exist_ok=True)
+            shutil.copyfile(fresh, committed)
+        return (name, True, "refreshed " + ", ".join(os.path.relpath(c, REPO) for c, _ in pairs))
+    problems = [p for c, f in pairs for p in compare(c, f)]
+    for p in problems:
+        log("  committed report differs: " + p)
+    return (name, not problems, f"{len(pairs)} files within tolerance of the committed copies" if not problems else
+            f"{len(problems)} differences, first: {problems[0]}")
+
+
 def log_times_and_checks(t_all, checks):
-    """Stage times (ORFS broken into its stages) and the check lines; returns the total seconds."""
+    """Stage times (ORFS broken into its stages) and the check lines (ok, FAIL, or MISS for a
+    check whose input is missing); returns the total seconds."""
     log("")
     log("stage times:")
     for stage, dt in TIMES:
@@ -471,5 +563,5 @@ def log_times_and_checks(t_all, checks):
     log(f"  {total:7.1f} s  total")
     log("")
     for n, o, d in checks:
-        log(f"  {'ok  ' if o else 'FAIL'} {n:18s} {d}")
+        log(f"  {'ok  ' if o else 'FAIL' if o is False else 'MISS'} {n:18s} {d}")
     return total

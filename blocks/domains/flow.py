@@ -16,7 +16,7 @@ naming VDDL. The flow's own placement and VDDL-net checks are run on damaged cop
 moved a double row up in the DEF, a VDDL pin put on VDD in the powered netlist). The run passes only
 if the real block passes AND every damaged copy is rejected.
 
-Exit status 0 on PASS, 1 on FAIL. Last line: RESULT: PASS|FAIL.
+Exit status 0 on PASS, 1 on FAIL, 3 when a tool had to be stopped (no verdict). Last line: RESULT: ...
 """
 import argparse
 import json
@@ -26,10 +26,11 @@ import shutil
 import sys
 import time
 
+sys.dont_write_bytecode = True  # no __pycache__ beside the sources: runs write only under build/
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "common"))
-from blockflow import (OURS, ROW_H, SITE_W, TIMES, damage_lef, gds_top_cells, klayout_drc, log,  # noqa: E402
-                       log_times_and_checks, magic, netgen_lvs, parse_lef_macro, route_and_sign_off,
-                       write_config)
+from blockflow import (OURS, ROW_H, SITE_W, TIMES, cores_available, damage_lef, exit_status,  # noqa: E402
+                       found_faults, gds_top_cells, klayout_drc, log, log_times_and_checks, magic, netgen_lvs,
+                       parse_lef_macro, passed, route_and_sign_off, write_config)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(HERE))
@@ -141,7 +142,7 @@ def short_vddl_to_vpwr(src, dst, top, vpwr_rail, strap):
     return f"met2 riser x {x - 0.15:.2f}-{x + 0.15:.2f} um from the VPWR rail (y {cy:.2f}) up to the VDDL strap, via1 on the rail"
 
 
-def damaged_signoff(work, res, cdls, band):
+def damaged_signoff(work, res, cdls, band, nproc):
     """Sign-off of the VDDL-VPWR short; returns (rejected, detail)."""
     dwork = f"{work}/damaged"
     os.makedirs(f"{dwork}/signoff", exist_ok=True)
@@ -150,7 +151,7 @@ def damaged_signoff(work, res, cdls, band):
     how = short_vddl_to_vpwr(f"{res}/6_final.gds", gds, DESIGN, band["vpwr"], band["strap"])
     log("  DAMAGED: " + how)
     count, cats, ext_ok = magic(dwork, DESIGN, gds)
-    kcount, _ = klayout_drc(dwork, DESIGN, gds)
+    kcount, _ = klayout_drc(dwork, DESIGN, gds, nproc)
     shutil.copy(f"{work}/signoff/top_pwr.v", f"{dwork}/signoff/top_pwr.v")
     lok, lsum = netgen_lvs(dwork, DESIGN, cdls) if ext_ok else (False, "no extraction")
     # rejected for the right reason: netgen finds no layout net for the reference's VDDL, whose
@@ -161,7 +162,7 @@ def damaged_signoff(work, res, cdls, band):
     why = (f"netgen: no layout net matches VDDL; VDDL pins of {', '.join(on_vdd)} on VDD" if lost else
            "netgen did not report VDDL merged")
     detail = f"{how}; magic {count}, klayout {kcount}; lvs: {lsum}; {why}"
-    return (ext_ok and not lok and bool(lost)), detail
+    return (ext_ok and lok is False and bool(lost)), detail
 
 
 def vddl_net_check(pwr, n_vddl):
@@ -208,7 +209,8 @@ def main():
                          "shape in the LEF ORFS reads; sign-off must then fail")
     ap.add_argument("--without", action="append", default=[], metavar="CELL",
                     help="leave CELL out (drops the lines of domains.v tagged `// CELL`)")
-    ap.add_argument("--nproc", type=int, default=2)
+    ap.add_argument("--nproc", type=int, default=cores_available(),
+                    help="threads for ORFS (NUM_CORES) and KLayout (default: the cores this process may use)")
     a = ap.parse_args()
 
     t_all = time.time()
@@ -291,15 +293,20 @@ def main():
         band = band_geometry(def_text, vddl)
         checks.append(("vddl strap", band is not None,
                        "met2 y %.3f-%.3f um from x %.2f" % band["strap"] if band else "no VDDL met2 stripe in 6_final.def"))
-        pwr = open(f"{work}/signoff/top_pwr.v").read() if os.path.isfile(f"{work}/signoff/top_pwr.v") else ""
-        checks.append(("vddl net", *vddl_net_check(pwr, len(vddl))))
+        pwr_path = f"{work}/signoff/top_pwr.v"
+        pwr = open(pwr_path).read() if os.path.isfile(pwr_path) else None
+        no_pwr = f"no powered netlist {pwr_path} (logs/write_pwr.log)"
+        checks.append(("vddl net", *vddl_net_check(pwr, len(vddl))) if pwr else ("vddl net", None, no_pwr))
         if a.damage == "vddl-short":
             # the two checks above, each on a damaged copy: must see it
             moved = move_in_def(def_text, vddl[-1], round(DBL_H * 1000))
             seen, why = band_check(moved, vddl, dbl, widths)
             checks.append(("damaged: placement", not seen, f"{vddl[-1]} one double row up: {why}"))
-            seen, why = vddl_net_check(pwr.replace(".VDDL(VDDL)", ".VDDL(VDD)", 1), len(vddl))
-            checks.append(("damaged: vddl net", not seen, f"one VDDL pin on VDD: {why}"))
+            if pwr:
+                seen, why = vddl_net_check(pwr.replace(".VDDL(VDDL)", ".VDDL(VDD)", 1), len(vddl))
+                checks.append(("damaged: vddl net", not seen, f"one VDDL pin on VDD: {why}"))
+            else:
+                checks.append(("damaged: vddl net", None, no_pwr))
 
     if lef_damage:
         # the damage must be caught by sign-off of a real GDS, not by a missing output
@@ -307,7 +314,7 @@ def main():
         json.dump({"damage": lef_damage, "checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
                    "times": TIMES}, open(f"{work}/summary.json", "w"), indent=1)
         signoff = {n: o for n, o, _ in checks}
-        caught = [k for k in ("netgen lvs", "magic drc(full)", "klayout drc") if not signoff.get(k, True)]
+        caught = found_faults(checks, ("netgen lvs", "magic drc(full)", "klayout drc"))
         if "netgen lvs" in signoff and caught:
             log(f"RESULT: PASS (damaged copy rejected: {', '.join(caught)} failed as required; {lef_damage})")
             return 0
@@ -315,21 +322,21 @@ def main():
             "RESULT: FAIL (damaged run did not reach sign-off; cannot show the check catches it)")
         return 1
     if a.damage:
-        if not all(o for _, o, _ in checks):
+        if not passed(checks):
             log_times_and_checks(t_all, checks)
             log("RESULT: FAIL (the real block does not pass, so the damaged copy shows nothing)")
             return 1
-        rejected, detail = damaged_signoff(work, res, cdls, band)
+        rejected, detail = damaged_signoff(work, res, cdls, band, a.nproc)
         checks.append(("damaged: vddl short", rejected, ("rejected: " if rejected else "NOT rejected: ") + detail))
 
     log_times_and_checks(t_all, checks)
-    passed = all(o for _, o, _ in checks)
-    json.dump({"pass": passed, "checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
+    ok = passed(checks)
+    json.dump({"pass": ok, "checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
                "times": TIMES}, open(f"{work}/summary.json", "w"), indent=1)
     what = "domains block" + (" and its VDDL-VPWR short rejected" if a.damage else "")
-    log(f"RESULT: {'PASS' if passed else 'FAIL'} ({what})")
-    return 0 if passed else 1
+    log(f"RESULT: {'PASS' if ok else 'FAIL'} ({what})")
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(exit_status(main))

@@ -151,7 +151,7 @@ const SEED_TABLE_1: [(&str, f64, f64, f64, u32); 4] = [
 /// The ripple-carry chain document beside this report (blocks/chains/table.py writes it).
 const CHAINS_DOC: &str = "m2_chains.md";
 /// The chain table's markers; blocks/chains/table.py writes the same table between the same
-/// markers in this report and in CHAINS_DOC, so a later `make chains` refreshes both.
+/// markers in this report and in CHAINS_DOC, so a later `make blocks-refresh` refreshes both.
 const CHAIN_TABLE_BEGIN: &str = "<!-- chain table: begin (blocks/chains/table.py) -->";
 const CHAIN_TABLE_END: &str = "<!-- chain table: end -->";
 
@@ -162,7 +162,7 @@ fn chain_section(chains_doc: Option<&str>) -> String {
         .and_then(|d| d.split_once(CHAIN_TABLE_BEGIN))
         .and_then(|(_, rest)| rest.split_once(CHAIN_TABLE_END))
         .map(|(table, _)| table.trim_matches('\n').to_string())
-        .unwrap_or_else(|| format!("(no chain table yet: run `make chains`, which writes {CHAINS_DOC})"));
+        .unwrap_or_else(|| format!("(no chain table yet: run `make blocks-refresh`, which writes {CHAINS_DOC})"));
     format!(
         "## Ripple-carry chains (4 and 8 bits, routed by OpenROAD)\n\n\
          Each full adder in 4- and 8-bit ripple-carry chains, placed and routed, signed off and simulated after routing \

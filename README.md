@@ -49,7 +49,9 @@ measurement behind a report: `charz_corners`, `charz_every_cell`, `grading`, `mo
 lists them), `make block` (the OpenROAD block), `make temps` (each cell's Liberty at
 every corner), `make libs` (those merged per corner into `build/lib/`), `make adders` (the M2 adder bench: our adders beside the kit's, extracted, over
 VDD and temperature; writes `docs/m2.md`, `docs/m2/sweep.csv` and plots), `make chains` (every
-ripple-carry chain, 4 and 8 bits, and the table of `docs/m2_chains.md`).
+ripple-carry chain, 4 and 8 bits, each compared with its committed report), `make blocks-refresh` (the
+committed block reports and the tables of `docs/m2_chains.md` rewritten from a fresh run; no other
+target and no CI run writes them).
 
 ## Ripple-carry chains
 

@@ -2,7 +2,9 @@
 
 An adder cell is judged by how it behaves when a real router has wired it into a chain: 4- and
 8-bit ripple-carry adders, placed and routed by OpenROAD, signed off, then simulated after routing.
-The chains live in `blocks/chains/` (issue 14). `make chains` writes the tables below and copies the
+The chains live in `blocks/chains/` (issue 14). `make chains` runs every block and compares each
+block's report with its committed copy in `blocks/chains/<block>/`, as `make test` does for the
+4-bit blocks; `make blocks-refresh` replaces those copies, writes the tables below and copies the
 chain table into `docs/m2.md` (its section "Ripple-carry chains", whose markers `make adders` keeps).
 
 ## What is run, per block
@@ -41,17 +43,18 @@ Damaged copies must be rejected (`blocks/chains/run.sh damaged`, in `make test`)
 - the 4-bit chain of the first of our cells in `chains.txt` (fa28_1) routed with its SUM LEF pin
   moved off its shapes (`blockflow.damage_lef`, as blocks/allcells does). fa28_1 is dense: no li1
   gap in it is clear of every li1 shape and also far enough from all met1 for a via pad, so the pin
-  goes onto the nearest li1 obstruction (another net of the cell, at 0.55-0.72 x 1.19-1.53 um) with
-  its via pad still clear. The router routes it without a violation, Magic and the kit deck find
-  0 errors, and netgen rejects it: "Top level cell failed pin matching" (measured; the simulation of
-  that run, while it still ran, had 428 outputs wrong at tt and at ss). This run stops after
-  sign-off: a block that fails LVS needs no STA or simulation.
+  goes onto the nearest li1 obstruction (another net of the cell, at 0.55-0.72 x 1.11-1.45 um on
+  the re-routed cell) with its via pad still clear. The router routes it without a violation; on
+  the re-routed cell Magic finds 4 met1.2 errors and the kit deck 2 m1.2, and netgen rejects it:
+  "Top level cell failed pin matching" (measured; the simulation of that run, while it still ran,
+  had 428 outputs wrong at tt and at ss). This run stops after sign-off: a
+  block that fails LVS needs no STA or simulation.
 
 ## Chain table
 
 "CIN->COUT" is the slower edge of the post-route (RC) simulation; per bit = (8-bit - 4-bit) / 4.
 Area is the cells' area (n x the adder, plus buffers if any), not the die. Written by
-`blocks/chains/table.py` from the last `make chains`.
+`blocks/chains/table.py` from the last `make blocks-refresh`.
 
 <!-- chain table: begin (blocks/chains/table.py) -->
 | cell | corner | area 4 / 8 bits (um^2, cells) | CIN->COUT 4 bits (ps) | CIN->COUT 8 bits (ps) | per bit (ps) | energy per addition 4 / 8 bits (fJ) | OpenSTA CIN->COUT 4 / 8 bits (ps) |
