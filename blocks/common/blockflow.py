@@ -408,7 +408,8 @@ def klayout_drc(work, design, gds, nproc):
         ["klayout", "-b", "-r", KLAYOUT_DECK, "-rd", f"input={gds}", "-rd", f"top_cell={design}",
          "-rd", f"report={rpt}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={nproc}"],
         f"{work}/logs/klayout_drc.log")
-    if not os.path.isfile(rpt) or re.search(r"^ERROR", open(f"{work}/logs/klayout_drc.log", errors="replace").read(), re.M):
+    logged = open(f"{work}/logs/klayout_drc.log", errors="replace").read()
+    if not os.path.isfile(rpt) or re.search(r"^ERROR", logged, re.M):
         return None, {}
     items = ET.parse(rpt).getroot().findall("./items/item")
     cats = {}
@@ -499,7 +500,8 @@ def route_and_sign_off(work, design, cfg, nproc, cdls, pex=False):
     checks = [("orfs", not errs, f"6_final.gds written; {len(errs)} ERROR lines" + (": " + errs[0] if errs else "")),
               orfs_route_drc(work, design)]
     count, cats, ext_ok = magic(work, design, gds, pex)
-    checks.append(drc_check("magic drc(full)", count, "; ".join(cats[:6]), "Magic wrote no signoff/magic_drc.txt (logs/magic.log)"))
+    checks.append(drc_check("magic drc(full)", count, "; ".join(cats[:6]),
+                            "Magic wrote no signoff/magic_drc.txt (logs/magic.log)"))
     kcount, kcats = klayout_drc(work, design, gds, nproc)
     checks.append(drc_check("klayout drc", kcount, ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items())),
                             "KLayout wrote no report or logged an ERROR (logs/klayout_drc.log)"))

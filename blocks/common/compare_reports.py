@@ -89,7 +89,8 @@ def main(argv):
     problems = [p for a, b in zip(argv[::2], argv[1::2]) for p in compare(a, b)]
     for p in problems:
         print(p)
-    print(f"{len(argv) // 2} report(s) compared: " + ("within tolerance" if not problems else f"{len(problems)} differences"))
+    verdict = f"{len(problems)} differences" if problems else "within tolerance"
+    print(f"{len(argv) // 2} report(s) compared: {verdict}")
     return 1 if problems else 0
 
 
