@@ -137,7 +137,10 @@ Every random choice has a fixed seed, so every run makes the same choices:
   orders of `benches/route_orders.rs` (labs of more than 8 nets) from `0x5EED0011`.
 - Ripple-carry chains (`blocks/chains/flow.py`): the 50 random vector pairs from Python's
   `random.Random(14)`.
-- OR_SEED: OR_SEED_VALUE (blocks/common/blockflow.py) <!-- TODO: the lead fills in the value -->
+- ORFS: `OR_SEED = -1` (`blocks/common/blockflow.py`, written into every block's config:
+  allcells, the chains, domains and their damaged copies). -1 is the value OpenROAD's
+  `detailed_route` takes when ORFS passes no seed, so setting it changed no route.
+  `improve_placement` runs with OpenROAD's fixed default seed (1); ORFS has no variable for it.
 
 Everything else is exhaustive: the grader, the adder bench and characterization apply every
 input vector (or every ordered pair) rather than a sample.
