@@ -207,7 +207,7 @@ fn main() -> Result<()> {
     }
     let corner = Corner::typical();
     let options = CharOptions::new(TableSize::Production7x7, &work.join("runs"));
-    let outcomes = characterize_all(&all_jobs(&specs, &[corner]), &options);
+    let outcomes = characterize_all(&all_jobs(&specs, &[corner]), &options)?;
     eprintln!("{}", totals(&outcomes));
     let bench_lib_path = write_libraries(&work.join("lib"), &outcomes)?.remove(0);
     let bench = read_lib(&bench_lib_path)?;

@@ -6,17 +6,21 @@
 //! after each flip is reported. A shifter whose pull-down cannot overpower its
 //! cross-coupled loads never flips and fails here.
 //!
-//! One ngspice session per process (models loaded once), processes in parallel.
+//! One ngspice session per process (models loaded once), processes in parallel, each in
+//! its own run folder. The cell may be a student's: each transient stops after a count of
+//! time points ([`session::time_point_stop`]), and a point it did not reach fails.
 use crate::charz::corner::{Corner, Process};
+use crate::charz::session;
 use crate::signoff::extract::subckt_pins;
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 /// Fraction of VDDH the output must reach high, and stay under low.
 pub const SWING_HIGH: f64 = 0.9;
 pub const SWING_LOW: f64 = 0.1;
+/// The transient step.
+const STEP_PS: f64 = 10.0;
 
 /// What to sweep and how the cell is driven.
 #[derive(Debug, Clone)]
@@ -80,6 +84,8 @@ pub struct FlipPoint {
     /// Largest static current drawn from VDDH and VDDL at the end of either hold, nA.
     pub static_high_na: Option<f64>,
     pub static_low_na: Option<f64>,
+    /// ngspice stopped this point's transient at the time-point limit.
+    pub stopped: bool,
 }
 
 impl FlipPoint {
@@ -87,6 +93,9 @@ impl FlipPoint {
     pub fn problems(&self) -> Vec<String> {
         let mut p = Vec::new();
         let supply = self.out_volts;
+        if self.stopped {
+            p.push("the simulation stopped at its time-point limit (the circuit makes the simulator crawl)".to_string());
+        }
         if self.rise_ps.is_none() {
             p.push(format!("output never rose to 90 % of {supply} V"));
         }
@@ -195,18 +204,18 @@ fn deck(netlist: &Path, top: &str, pins: &[String], roles: &ShifterPins, sweep: 
         });
     }
     let (hold, edge) = (sweep.hold_ns, 0.02);
+    let stop = stop_ns(sweep);
     let _ = writeln!(d, "VH vh 0 {}", sweep.high_volts);
     let _ = writeln!(d, "VL vl 0 1.0\nVA a 0 PULSE(0 1.0 1n {edge}n {edge}n {hold}n {}n)", 2.0 * hold);
     let _ = writeln!(d, "X1 {} {top}\nCL x 0 {}f", nodes.join(" "), sweep.load_ff);
-    d += ".control\nset noaskquit\n";
-    let stop = 1.0 + 2.0 * hold;
+    let _ = writeln!(d, ".control\nset noaskquit\n{}", session::time_point_stop(stop * 1e-9, STEP_PS * 1e-12));
     let vh = sweep.high_volts;
     for &t in &sweep.temperatures_c {
         for &v in &sweep.low_volts {
             let tag = measure_tag(process, t, v);
             let (vin, vout) = if roles.down { (vh, v) } else { (v, vh) };
             let _ = writeln!(d, "option temp={t}\nalter VL dc={v}\nalter @VA[pulse] = [ 0 {vin} 1n {edge}n {edge}n {hold}n {}n ]", 2.0 * hold);
-            let _ = writeln!(d, "tran 10p {stop}n");
+            let _ = writeln!(d, "tran {STEP_PS}p {stop}n\nlet n_{tag} = length(time)\necho \"n_{tag} = $&n_{tag}\"");
             let _ = writeln!(d, "meas tran r_{tag} TRIG v(a) VAL={} RISE=1 TARG v(x) VAL={} RISE=1", vin / 2.0, SWING_HIGH * vout);
             let _ = writeln!(d, "meas tran f_{tag} TRIG v(a) VAL={} FALL=1 TARG v(x) VAL={} FALL=1", vin / 2.0, SWING_LOW * vout);
             let (hi_end, lo_end) = (1.0 + hold, stop);
@@ -221,9 +230,14 @@ fn deck(netlist: &Path, top: &str, pins: &[String], roles: &ShifterPins, sweep: 
     Ok(d)
 }
 
+/// The transient of one point: the input rises at 1 ns and falls a hold later; each level is held.
+fn stop_ns(sweep: &Sweep) -> f64 {
+    1.0 + 2.0 * sweep.hold_ns
+}
+
 /// Parse `name = value` measure lines of ngspice's output.
 fn measures(text: &str) -> std::collections::BTreeMap<String, f64> {
-    text.lines()
+    session::output_lines(text)
         .filter_map(|l| {
             let (name, rest) = l.split_once('=')?;
             let name = name.trim();
@@ -236,30 +250,28 @@ fn measures(text: &str) -> std::collections::BTreeMap<String, f64> {
         .collect()
 }
 
-/// Run the sweep on `netlist` (an extracted netlist holding `.subckt top`), writing decks
-/// and logs under `dir`.
+/// Run the sweep on `netlist` (an extracted netlist holding `.subckt top`), writing each
+/// process's deck and log into its own run folder `dir/<process>/`.
 pub fn check_shifter(netlist: &Path, top: &str, roles: &ShifterPins, sweep: &Sweep, dir: &Path) -> Result<FlipReport> {
     use rayon::prelude::*;
     let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
     let pins = subckt_pins(&text, top).with_context(|| format!("{}: no `.subckt {top}`", netlist.display()))?;
-    std::fs::create_dir_all(dir)?;
-    crate::models::write_spiceinit(dir)?;
     let netlist = std::fs::canonicalize(netlist)?;
+    let time_point_limit = session::time_point_limit(stop_ns(sweep) * 1e-9, STEP_PS * 1e-12);
     let per_process: Vec<Result<Vec<FlipPoint>>> = sweep
         .processes
         .par_iter()
         .map(|&process| {
-            let file: PathBuf = dir.join(format!("flip_{}.spice", process.name()));
+            let run_dir = dir.join(process.name());
+            std::fs::create_dir_all(&run_dir).with_context(|| format!("creating {}", run_dir.display()))?;
+            let file: PathBuf = run_dir.join(format!("flip_{}.spice", process.name()));
             std::fs::write(&file, deck(&netlist, top, &pins, roles, sweep, process)?)?;
-            let limit = Duration::from_secs(60 + 20 * (sweep.temperatures_c.len() * sweep.low_volts.len()) as u64);
-            let run = crate::tool::run("ngspice", &["-b", file.file_name().unwrap().to_str().unwrap()], dir, limit)?;
-            std::fs::write(dir.join(format!("flip_{}.log", process.name())), run.text())?;
-            if run.timed_out {
-                bail!("ngspice timed out on {}", file.display());
-            }
+            let run = session::ngspice(&file.file_name().unwrap_or_default().to_string_lossy(), &run_dir)?;
+            let log = run_dir.join(format!("flip_{}.log", process.name()));
+            std::fs::write(&log, run.text())?;
             let m = measures(&run.stdout);
             if m.is_empty() {
-                bail!("ngspice gave no measurements for {} (see {}):\n{}", file.display(), dir.join(format!("flip_{}.log", process.name())).display(), run.stderr.lines().take(5).collect::<Vec<_>>().join("\n"));
+                bail!("ngspice gave no measurements for {} (see {}):\n{}", file.display(), log.display(), run.stderr.lines().take(5).collect::<Vec<_>>().join("\n"));
             }
             let mut points = Vec::new();
             for &t in &sweep.temperatures_c {
@@ -279,6 +291,7 @@ pub fn check_shifter(netlist: &Path, top: &str, roles: &ShifterPins, sweep: &Swe
                         out_low: get("xl"),
                         static_high_na: drawn(get("ihh"), get("ihl")),
                         static_low_na: drawn(get("ilh"), get("ill")),
+                        stopped: get("n").is_some_and(|n| n >= time_point_limit as f64),
                     });
                 }
             }
@@ -362,7 +375,7 @@ pub fn check_cell(cell_dir: &Path, out: &Path) -> Result<FlipReport> {
     let dir = out.join(&src.short_name);
     src.build()?.write_views(&src.short_name, &dir)?;
     let top = format!("gatelabs__{}", src.short_name);
-    let ex = crate::signoff::extract(&dir.join(format!("{}.gds", src.short_name)), &top, &dir.join("extract"), Duration::from_secs(180))?;
+    let ex = crate::signoff::extract(&dir.join(format!("{}.gds", src.short_name)), &top, &dir.join("extract"))?;
     let sym = crate::symbolic::read(&src.view("sym"))?;
     let mut roles = ShifterPins { down: crate::domain::output_on_low_supply(&sym), ..ShifterPins::default() };
     roles.held_low = sym.pins.iter().zip(&sym.directions).filter(|(p, d)| **d == crate::symbolic::PinDirection::Input && **p != roles.input).map(|(p, _)| p.clone()).collect();
@@ -398,7 +411,7 @@ mod tests {
     use super::*;
 
     fn point(rise: Option<f64>, high: f64) -> FlipPoint {
-        FlipPoint { process: "ss", temperature_c: -40.0, low_volts: 1.0, out_volts: 1.8, rise_ps: rise, fall_ps: Some(10.0), out_high: Some(high), out_low: Some(0.01), static_high_na: Some(1.0), static_low_na: Some(0.5) }
+        FlipPoint { process: "ss", temperature_c: -40.0, low_volts: 1.0, out_volts: 1.8, rise_ps: rise, fall_ps: Some(10.0), out_high: Some(high), out_low: Some(0.01), static_high_na: Some(1.0), static_low_na: Some(0.5), stopped: false }
     }
 
     #[test]
@@ -406,6 +419,8 @@ mod tests {
         assert!(point(Some(100.0), 1.8).problems().is_empty());
         assert!(point(None, 1.8).problems()[0].contains("never rose"));
         assert!(point(Some(100.0), 1.5).problems()[0].contains("high level"));
+        let stopped = FlipPoint { stopped: true, ..point(Some(100.0), 1.8) };
+        assert!(stopped.problems()[0].contains("time-point limit"), "{:?}", stopped.problems());
         let r = FlipReport { high_volts: 1.8, points: vec![point(Some(100.0), 1.8), point(Some(300.0), 1.8)] };
         assert!(r.passed());
         assert_eq!(r.worst_flip().unwrap().0, 300.0);
@@ -414,8 +429,9 @@ mod tests {
 
     #[test]
     fn measures_are_read() {
-        let m = measures("r_ss_n40_10          =  5.502119e-09 targ=  6.5e-09 trig=  1.0e-09\nError: measure  f_ss_n40_10  trig(TARG) : out of interval\n");
-        assert_eq!(m.len(), 1);
+        let m = measures("r_ss_n40_10          =  5.502119e-09 targ=  6.5e-09 trig=  1.0e-09\nError: measure  f_ss_n40_10  trig(TARG) : out of interval\n Reference value :  3.1e-08\rn_ss_n40_10 = 122001\n");
+        assert_eq!(m.len(), 2);
+        assert_eq!(m["n_ss_n40_10"], 122001.0, "read after a stopped transient's progress line");
         assert!((m["r_ss_n40_10"] - 5.502119e-9).abs() < 1e-15);
 
     }

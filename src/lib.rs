@@ -7,7 +7,7 @@
 //! - [`domain`]: the low-supply (VDDL) well, tap and met2 drops of the double-height template.
 //! - [`route`]: the in-cell routers (negotiated congestion, Lee maze, track grid) behind one interface.
 //! - [`write`]: GDS, Magic .mag and LEF writers.
-//! - [`tool`]: running external tools (magic, netgen, klayout, ngspice) under a time limit.
+//! - [`tool`]: running external tools (magic, netgen, klayout, ngspice) to their end; a hung one is an infrastructure error.
 //! - [`signoff`]: DRC, extraction, LVS and XOR runners that parse tool output.
 //! - [`models`]: the SKY130 SPICE models every simulation loads (one function).
 //! - [`charz`]: ngspice characterization and Liberty writing.

@@ -21,7 +21,7 @@ pub fn all_corners_7x7_benchmark() {
     let options = CharOptions::new(TableSize::Production7x7, &dir.join("work"));
     let cells = [support::inv_1(), support::nand2_1(), support::mux2i_1()];
     let start = Instant::now();
-    let outcomes = characterize_all(&all_jobs(&cells, &Corner::all()), &options);
+    let outcomes = characterize_all(&all_jobs(&cells, &Corner::all()), &options).unwrap();
     println!("{}", totals(&outcomes));
     println!(
         "all jobs: {:.1} s wall on {} threads",

@@ -40,22 +40,21 @@ pub fn grading_time_per_submission_and_per_check() {
     let start = Instant::now();
     let grader = support::grader(lab, &dir.join("out"));
     let setup = start.elapsed().as_secs_f64();
-    let alone = grader.grade(&support::root().join("cells").join(lab));
+    let alone = grader.grade(&support::root().join("cells").join(lab)).unwrap();
     assert!(alone.passed());
     println!("lab setup (load lab.toml, run the Verilog model): {setup:.2} s");
     println!("reference alone: {:.2} s\n{}", alone.seconds, per_check(std::slice::from_ref(&alone)));
     let cell = format!("gatelabs__{lab}");
-    let limit = gatelabs::grade::TOOL_LIMIT;
     let start = Instant::now();
     let abut_cell = gatelabs::signoff::AbutCell { gds: reference.clone(), top: cell.clone() };
-    let screen = gatelabs::signoff::abut::screen(std::slice::from_ref(&abut_cell), &dir.join("abut"), limit).unwrap();
+    let screen = gatelabs::signoff::abut::screen(std::slice::from_ref(&abut_cell), &dir.join("abut")).unwrap();
     println!("of template, the kit edge screen: {:.2} s", start.elapsed().as_secs_f64());
-    let tap = gatelabs::signoff::tap_wrap(&reference, &cell, &dir.join("placed/tap.gds"), limit).unwrap();
-    let array = gatelabs::signoff::abut::kit_array(&abut_cell, &screen.cover, &dir.join("placed/array.gds"), limit).unwrap();
+    let tap = gatelabs::signoff::tap_wrap(&reference, &cell, &dir.join("placed/tap.gds")).unwrap();
+    let array = gatelabs::signoff::abut::kit_array(&abut_cell, &screen.cover, &dir.join("placed/array.gds")).unwrap();
     println!("of drc_magic, placing the cell (tap wrap + array beside {} kit cells): {:.2} s", screen.cover.len(), tap.seconds + array.seconds);
 
     let start = Instant::now();
-    let grades = grader.grade_all(&paths);
+    let grades = grader.grade_all(&paths).unwrap();
     let wall = start.elapsed().as_secs_f64();
     let mut each: Vec<f64> = grades.iter().map(|g| g.seconds).collect();
     each.sort_by(f64::total_cmp);

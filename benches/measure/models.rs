@@ -10,7 +10,7 @@ use gatelabs::charz::table::TableSize;
 use gatelabs::charz::{measure, session, Job};
 use gatelabs::models::{kit_library_line, model_lines, spice_models, ModelSet};
 use gatelabs::views::library::prepare_cells;
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 fn median(mut v: Vec<f64>) -> f64 {
     v.sort_by(|a, b| a.partial_cmp(b).unwrap());
@@ -64,7 +64,7 @@ pub fn measure_our_cells_in_both_sets() {
             let run = |text: &str, which: &str| {
                 let dir = build.join(format!("{}_{}_{which}", spec.name, corner.name()));
                 let start = Instant::now();
-                let (out, _) = session::run(text, &dir, Duration::from_secs(600), sims.len()).unwrap();
+                let (out, _) = session::run(text, &dir, sims.len()).unwrap();
                 (measure::collect(&out, &sims, &spec.name), start.elapsed().as_secs_f64())
             };
             let ((c, _), (m, _)) = (run(&deck_c, "c"), run(&deck_m, "m"));

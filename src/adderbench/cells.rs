@@ -13,12 +13,9 @@ use crate::views::cell::{canonical_netlist, lef_size, CellView};
 use crate::views::datasheet::read_cell;
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 /// Prefix of every kit cell name.
 pub const KIT_PREFIX: &str = "sky130_fd_sc_hd__";
-/// Limit for one Magic extraction.
-const EXTRACT_LIMIT: Duration = Duration::from_secs(300);
 
 /// Where a cell comes from.
 #[derive(Debug, Clone, PartialEq)]
@@ -144,7 +141,7 @@ pub fn prepare(source: &CellSource, build_root: &Path) -> Result<BenchCell> {
 pub fn from_gds(source: &CellSource, gds: &Path, logic: CellLogic, build_root: &Path) -> Result<BenchCell> {
     let name = source.name();
     let dir = build_root.join("adders/extract").join(&name);
-    let ext = signoff::extract(gds, &name, &dir, EXTRACT_LIMIT)
+    let ext = signoff::extract(gds, &name, &dir)
         .with_context(|| format!("extracting {name} from {}", gds.display()))?;
     let text = std::fs::read_to_string(&ext.rc_spice)
         .with_context(|| format!("reading {}", ext.rc_spice.display()))?;

@@ -9,6 +9,9 @@
 //! One ngspice session per cell and sweep point, the points in parallel. Before the sweep,
 //! each cell's timestep is checked once at tt 1.8 V 27 C: halving it must change the worst
 //! delay by less than [`STEP_TOLERANCE`]; otherwise it is halved again.
+//!
+//! A point that cannot be measured is a FAIL row with its reason; a tool that could not be
+//! run (an infrastructure error) aborts the bench instead, writing nothing.
 pub mod cells;
 pub mod deck;
 pub mod measure;
@@ -17,6 +20,7 @@ pub mod report;
 
 use crate::charz::corner::{Corner, Process};
 use crate::charz::session;
+use crate::tool;
 use anyhow::{Context, Result};
 use cells::{BenchCell, CellSource};
 use indicatif::{ProgressBar, ProgressStyle};
@@ -24,7 +28,7 @@ use measure::{Expectation, Measured, Waveform};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 /// One input vector per slot; a pin toggling every slot is a 50 MHz square wave.
 pub const SLOT_S: f64 = 10e-9;
@@ -36,8 +40,6 @@ pub const STEP_TOLERANCE: f64 = 0.01;
 const MAX_HALVINGS: usize = 3;
 /// Supply voltages of the typical sweep.
 pub const SWEEP_VOLTS: [f64; 5] = [1.0, 1.2, 1.4, 1.6, 1.8];
-/// Limit for one ngspice session.
-const NGSPICE_LIMIT: Duration = Duration::from_secs(1200);
 
 /// One point of the sweep: a process corner, temperature and supply voltage.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -90,6 +92,7 @@ pub struct PointResult {
     pub worst_arc: Option<String>,
     pub average_power_w: Option<f64>,
     pub status: Status,
+    /// Wall-clock time, for progress lines only.
     pub seconds: f64,
 }
 
@@ -176,7 +179,7 @@ pub fn simulate(cell: &BenchCell, buffer: &str, point: SweepPoint, step_s: f64, 
     let text = deck::render(cell, buffer, &point, &levels, SLOT_S, step_s)?;
     let wave_path = dir.join(deck::WAVE_FILE);
     let _ = std::fs::remove_file(&wave_path);
-    session::run(&text, dir, NGSPICE_LIMIT, 1)?;
+    session::run(&text, dir, 1)?;
     let wave_text = std::fs::read_to_string(&wave_path).with_context(|| {
         format!("ngspice wrote no waveform; see {}", dir.join("ngspice.log").display())
     })?;
@@ -186,8 +189,9 @@ pub fn simulate(cell: &BenchCell, buffer: &str, point: SweepPoint, step_s: f64, 
     measure::measure(&wave, &expect)
 }
 
-/// Run `cell` at `point`: a FAIL result (never an error) when anything goes wrong.
-pub fn run_point(cell: &BenchCell, buffer: &str, point: SweepPoint, step_s: f64, work: &Path) -> PointResult {
+/// Run `cell` at `point`: a FAIL result when the point cannot be measured; an error only
+/// when a tool could not be run.
+pub fn run_point(cell: &BenchCell, buffer: &str, point: SweepPoint, step_s: f64, work: &Path) -> Result<PointResult> {
     let start = Instant::now();
     let dir = work.join(&cell.subckt.name).join(point.name());
     let mut result = PointResult::failed(&cell.source, point, String::new());
@@ -206,14 +210,16 @@ pub fn run_point(cell: &BenchCell, buffer: &str, point: SweepPoint, step_s: f64,
                 }),
             };
         }
+        Err(e) if tool::infrastructure(&e).is_some() => return Err(e),
         Err(e) => result.status = Status::Fail(format!("{e:#}")),
     }
     result.seconds = start.elapsed().as_secs_f64();
-    result
+    Ok(result)
 }
 
-/// Halve the step from [`FIRST_STEP_S`] until the worst delay changes by less than the tolerance.
-pub fn check_step(cell: &BenchCell, buffer: &str, work: &Path) -> StepCheck {
+/// Halve the step from [`FIRST_STEP_S`] until the worst delay changes by less than the
+/// tolerance; an error only when a tool could not be run.
+pub fn check_step(cell: &BenchCell, buffer: &str, work: &Path) -> Result<StepCheck> {
     let point = SweepPoint::reference();
     let mut tried: Vec<(f64, Option<f64>)> = Vec::new();
     let mut outcome = Err(String::new());
@@ -233,6 +239,7 @@ pub fn check_step(cell: &BenchCell, buffer: &str, work: &Path) -> StepCheck {
                 tried.push((step, m.worst_delay_s));
                 break;
             }
+            Err(e) if tool::infrastructure(&e).is_some() => return Err(e),
             Err(e) => {
                 outcome = Err(format!("step {:.3} ps: {e:#}", step * 1e12));
                 tried.push((step, None));
@@ -252,7 +259,7 @@ pub fn check_step(cell: &BenchCell, buffer: &str, work: &Path) -> StepCheck {
         tried.push((step, delay));
         step /= 2.0;
     }
-    StepCheck { cell: cell.source.name(), label: cell.source.label(), tried, chosen_s, outcome }
+    Ok(StepCheck { cell: cell.source.name(), label: cell.source.label(), tried, chosen_s, outcome })
 }
 
 /// What one cell went through: its area when prepared, its timestep check, every point.
@@ -284,7 +291,8 @@ pub struct AddersArgs {
     pub jobs: usize,
 }
 
-/// Prepare the cells, check each one's timestep, run every point, write the CSV and report.
+/// Prepare the cells, check each one's timestep, run every point, write the CSV and report;
+/// nothing is written when a tool could not be run.
 pub fn run_command(args: &AddersArgs) -> Result<()> {
     let start = Instant::now();
     let all = sweep_points();
@@ -315,7 +323,7 @@ pub fn run_command(args: &AddersArgs) -> Result<()> {
     let say = |line: String| bar.suspend(|| eprintln!("{line}"));
     // Each cell goes through preparation, its timestep check and its points on its own, so
     // a slow cell's check does not hold the others' points back.
-    let per_cell: Vec<CellRun> = pool.install(|| {
+    let per_cell: Result<Vec<CellRun>> = pool.install(|| {
         sources
             .par_iter()
             .map(|source| {
@@ -325,37 +333,39 @@ pub fn run_command(args: &AddersArgs) -> Result<()> {
                 };
                 let cell = match cells::prepare(source, &args.build) {
                     Ok(c) => c,
+                    Err(e) if tool::infrastructure(&e).is_some() => return Err(e),
                     Err(e) => {
                         say(format!("FAIL {}: {e:#}", source.label()));
                         let results = fail_all(format!("not prepared: {e:#}"));
-                        return CellRun { size: None, check: None, results };
+                        return Ok(CellRun { size: None, check: None, results });
                     }
                 };
                 say(format!("prepared {} (build + extraction) in {:.1} s", source.label(), cell.seconds));
-                let check = check_step(&cell, &buffer, &work);
+                let check = check_step(&cell, &buffer, &work)?;
                 say(report::step_line(&check));
                 let results = match check.chosen_s {
                     None => fail_all("no converged timestep (see the timestep check)".into()),
                     Some(step) => points
                         .par_iter()
                         .map(|p| {
-                            let r = run_point(&cell, &buffer, *p, step, &work);
+                            let r = run_point(&cell, &buffer, *p, step, &work)?;
                             say(report::point_line(&r));
                             bar.inc(1);
-                            r
+                            Ok(r)
                         })
-                        .collect(),
+                        .collect::<Result<_>>()?,
                 };
                 let size = report::CellSize {
                     cell: source.name(),
                     area_um2: cell.area_um2,
                     devices: cell.subckt.fets.len(),
                 };
-                CellRun { size: Some(size), check: Some(check), results }
+                Ok(CellRun { size: Some(size), check: Some(check), results })
             })
             .collect()
     });
     bar.finish_and_clear();
+    let per_cell = per_cell.context("the adder bench stopped; nothing was written")?;
     let sizes: Vec<report::CellSize> = per_cell.iter().filter_map(|r| r.size.clone()).collect();
     let checks: Vec<StepCheck> = per_cell.iter().filter_map(|r| r.check.clone()).collect();
     let results: Vec<PointResult> = per_cell.into_iter().flat_map(|r| r.results).collect();

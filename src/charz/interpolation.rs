@@ -79,7 +79,7 @@ pub fn check_point(
         kind.liberty_name(),
         condition.map_or(String::new(), |c| format!("_when_{}", c.replace('&', "_").replace('!', "n")))
     ));
-    let (outcomes, _) = job.simulate(&sims, &dir, options.ngspice_limit)?;
+    let (outcomes, _) = job.simulate(&sims, &dir)?;
     Ok(InterpolationCheck {
         table: kind,
         slew_ns,

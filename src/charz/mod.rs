@@ -32,7 +32,6 @@ use netlist::Subckt;
 use serde::{Deserialize, Serialize};
 use session::SessionTiming;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 use table::{Table, TableGrid, TableSize};
 
 /// An output pin and its Boolean function in Liberty syntax.
@@ -116,8 +115,6 @@ pub struct CharOptions {
     pub table_size: TableSize,
     /// Build folder; each job gets its own subfolder with the deck and the ngspice log.
     pub work_dir: PathBuf,
-    /// Limit for one ngspice session.
-    pub ngspice_limit: Duration,
 }
 
 impl CharOptions {
@@ -125,7 +122,6 @@ impl CharOptions {
         CharOptions {
             table_size,
             work_dir: work_dir.to_path_buf(),
-            ngspice_limit: Duration::from_secs(1800),
         }
     }
 }
@@ -172,10 +168,9 @@ impl<'a> Job<'a> {
         &self,
         sims: &[deck::Sim],
         dir: &Path,
-        limit: Duration,
     ) -> Result<(Vec<measure::SimOutcome>, SessionTiming)> {
         let text = deck::render(self.spec, &self.subckt, &self.corner, sims)?;
-        let (stdout, timing) = session::run(&text, dir, limit, sims.len())?;
+        let (stdout, timing) = session::run(&text, dir, sims.len())?;
         let outcomes = measure::collect(&stdout, sims, &self.context());
         if !sims.is_empty() && outcomes.iter().all(|o| o.values.is_empty()) {
             bail!(
@@ -275,7 +270,7 @@ pub fn characterize(
     let dir = options
         .work_dir
         .join(format!("{}__{}", spec.name, corner.name()));
-    let (outcomes, timing) = job.simulate(&all, &dir, options.ngspice_limit)?;
+    let (outcomes, timing) = job.simulate(&all, &dir)?;
     let mut result = CellCharacterization {
         cell: spec.clone(),
         corner: *corner,

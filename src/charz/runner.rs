@@ -1,7 +1,9 @@
 //! Characterizing many (cell, corner) jobs in parallel (rayon), with a progress bar
-//! (indicatif), per-job times and the share of time ngspice spent simulating.
+//! (indicatif), per-job times and the share of time ngspice spent simulating. A job that
+//! fails is reported with its cell; a tool that could not be run aborts the whole run.
 use super::corner::Corner;
 use super::{characterize, liberty, CellCharacterization, CellSpec, CharOptions};
+use crate::tool;
 use anyhow::Result;
 use indicatif::{ProgressBar, ProgressStyle};
 use rayon::prelude::*;
@@ -46,7 +48,8 @@ pub fn all_jobs(cells: &[CellSpec], corners: &[Corner]) -> Vec<(CellSpec, Corner
 }
 
 /// Run `jobs` in parallel, printing one summary line per finished job above a progress bar.
-pub fn characterize_all(jobs: &[(CellSpec, Corner)], options: &CharOptions) -> Vec<JobOutcome> {
+/// Fails, with no outcome, when a tool could not be run (an infrastructure error).
+pub fn characterize_all(jobs: &[(CellSpec, Corner)], options: &CharOptions) -> Result<Vec<JobOutcome>> {
     let bar = ProgressBar::new(jobs.len() as u64);
     bar.set_style(
         ProgressStyle::with_template("{elapsed_precise} [{bar:30}] {pos}/{len} jobs {msg}")
@@ -71,7 +74,10 @@ pub fn characterize_all(jobs: &[(CellSpec, Corner)], options: &CharOptions) -> V
         })
         .collect();
     bar.finish_with_message("done");
-    outcomes
+    if let Some(e) = outcomes.iter().find_map(|o| o.result.as_ref().err().and_then(tool::infrastructure)) {
+        return Err(anyhow::Error::new(e.clone()).context("characterization aborted"));
+    }
+    Ok(outcomes)
 }
 
 /// Totals over `outcomes`: summed ngspice wall and analysis time and the simulation share.

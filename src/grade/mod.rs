@@ -6,6 +6,9 @@
 //! shows them as a table, JSON or a CSV gradebook. Expected outputs come from the lab's
 //! Verilog model ([`expect`]), simulated levels from ngspice ([`sim`]). A folder of
 //! submissions is graded in parallel. Scratch files go to `<out>/<lab>/<submission>/`.
+//!
+//! A tool that cannot be run to its end ([`ToolError`]) is an infrastructure error: grading
+//! stops with it and gives no grade, since it says nothing about any submission.
 pub mod checks;
 pub mod expect;
 pub mod flat_gds;
@@ -21,12 +24,10 @@ use indicatif::{ProgressBar, ProgressStyle};
 use lab::Lab;
 use rayon::prelude::*;
 use serde::Serialize;
+use crate::tool::{self, ToolError};
 use std::path::{Path, PathBuf};
-use std::time::{Duration, Instant};
+use std::time::Instant;
 use submission::Submission;
-
-/// Default time limit of every external tool run.
-pub const TOOL_LIMIT: Duration = Duration::from_secs(120);
 
 /// Command-line arguments of `gatelabs grade`.
 #[derive(Debug, clap::Args)]
@@ -48,9 +49,6 @@ pub struct GradeArgs {
     /// Folder of lab definitions [default: the project's labs/]
     #[arg(long)]
     pub labs: Option<PathBuf>,
-    /// Time limit of each external tool run, seconds
-    #[arg(long, default_value_t = TOOL_LIMIT.as_secs())]
-    pub tool_limit: u64,
 }
 
 /// All checks of one submission.
@@ -60,6 +58,9 @@ pub struct Grade {
     pub submission: String,
     pub path: PathBuf,
     pub checks: Vec<CheckResult>,
+    /// External tool processes the checks started.
+    pub tool_runs: usize,
+    /// Wall-clock time, for reports only.
     pub seconds: f64,
 }
 
@@ -84,46 +85,48 @@ pub struct Grader {
     pub sequence: Vec<usize>,
     /// Scratch files go to `<out_dir>/<lab>/<submission>/`.
     pub out_dir: PathBuf,
-    pub limit: Duration,
 }
 
 impl Grader {
     /// Loads lab `name` from `labs_dir`, runs its Verilog model once and plans the
     /// simulation's vector sequence.
-    pub fn new(labs_dir: &Path, name: &str, out_dir: &Path, limit: Duration) -> Result<Grader> {
+    pub fn new(labs_dir: &Path, name: &str, out_dir: &Path) -> Result<Grader> {
         let lab = Lab::load(labs_dir, name)?;
         let expected = expect::expected_outputs(&lab, &out_dir.join(name).join(".model"))?;
         let sequence = sim::sequence(&lab, &expected).with_context(|| format!("lab {name}"))?;
-        Ok(Grader { lab, expected, sequence, out_dir: out_dir.to_path_buf(), limit })
+        Ok(Grader { lab, expected, sequence, out_dir: out_dir.to_path_buf() })
     }
 
     /// Every check of the submission at `path`; also writes `report.txt` and
-    /// `report.json` into its scratch folder.
-    pub fn grade(&self, path: &Path) -> Grade {
+    /// `report.json` into its scratch folder. An infrastructure error gives no grade.
+    pub fn grade(&self, path: &Path) -> Result<Grade, ToolError> {
         let start = Instant::now();
         let submission = Submission::resolve(path, &self.lab.name, &self.lab.cell);
         let work_dir = self.out_dir.join(&self.lab.name).join(&submission.name);
         let _ = std::fs::remove_dir_all(&work_dir);
         let _ = std::fs::create_dir_all(&work_dir);
-        let mut ctx = Context::new(&self.lab, &self.expected, &self.sequence, &submission, work_dir.clone(), self.limit);
-        let checks = checks::run_all(&mut ctx);
+        let runs_before = tool::runs_started_under(&work_dir);
+        let mut ctx = Context::new(&self.lab, &self.expected, &self.sequence, &submission, work_dir.clone());
+        let checks = checks::run_all(&mut ctx)?;
         let grade = Grade {
             lab: self.lab.name.clone(),
             submission: submission.name.clone(),
             path: path.to_path_buf(),
             checks,
+            tool_runs: tool::runs_started_under(&work_dir) - runs_before,
             seconds: start.elapsed().as_secs_f64(),
         };
         let _ = std::fs::write(work_dir.join("report.txt"), report::table(&grade));
         if let Ok(json) = report::json(&grade) {
             let _ = std::fs::write(work_dir.join("report.json"), json);
         }
-        grade
+        Ok(grade)
     }
 
     /// Grades `paths` in parallel, showing a progress bar and one line per finished
-    /// submission; the result keeps the order of `paths`.
-    pub fn grade_all(&self, paths: &[PathBuf]) -> Vec<Grade> {
+    /// submission; the result keeps the order of `paths`. An infrastructure error stops
+    /// the grading and gives no grade at all.
+    pub fn grade_all(&self, paths: &[PathBuf]) -> Result<Vec<Grade>, ToolError> {
         let bar = ProgressBar::new(paths.len() as u64);
         bar.set_style(
             ProgressStyle::with_template("{elapsed_precise} [{bar:30}] {pos}/{len} submissions {msg}")
@@ -133,10 +136,10 @@ impl Grader {
         let grades = paths
             .par_iter()
             .map(|path| {
-                let grade = self.grade(path);
+                let grade = self.grade(path)?;
                 bar.suspend(|| eprintln!("{}", report::summary_line(&grade)));
                 bar.inc(1);
-                grade
+                Ok(grade)
             })
             .collect();
         bar.finish_and_clear();
@@ -145,10 +148,10 @@ impl Grader {
 }
 
 /// `gatelabs grade`: grades one submission or a folder of them; fails unless every check
-/// of every submission passes.
+/// of every submission passes, and with no grade at all on an infrastructure error.
 pub fn run(args: &GradeArgs) -> Result<()> {
     let labs_dir = args.labs.clone().unwrap_or_else(lab::default_labs_dir);
-    let grader = Grader::new(&labs_dir, &args.lab, &args.out, Duration::from_secs(args.tool_limit))?;
+    let grader = Grader::new(&labs_dir, &args.lab, &args.out)?;
     let path = &args.submission;
     if !path.exists() {
         bail!("{} does not exist", path.display());
@@ -158,7 +161,7 @@ pub fn run(args: &GradeArgs) -> Result<()> {
         if entries.is_empty() {
             bail!("{} holds no submissions (subfolders, .sym, .mag or .gds files)", path.display());
         }
-        let grades = grader.grade_all(&entries);
+        let grades = grader.grade_all(&entries).context(NO_GRADE)?;
         let csv = args.csv.clone().unwrap_or_else(|| gradebook_beside(path));
         report::write_gradebook(&csv, &grades)?;
         if args.json {
@@ -171,7 +174,7 @@ pub fn run(args: &GradeArgs) -> Result<()> {
         eprintln!("gradebook: {}", csv.display());
         grades
     } else {
-        let grade = grader.grade(path);
+        let grade = grader.grade(path).context(NO_GRADE)?;
         if args.json {
             println!("{}", report::json(&grade)?);
         } else {
@@ -185,6 +188,9 @@ pub fn run(args: &GradeArgs) -> Result<()> {
     }
     Ok(())
 }
+
+/// What `gatelabs grade` says when an infrastructure error stopped it.
+const NO_GRADE: &str = "grading stopped with no grade";
 
 /// `<DIR>/../gradebook.csv`.
 fn gradebook_beside(dir: &Path) -> PathBuf {

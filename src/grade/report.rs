@@ -40,16 +40,17 @@ pub fn table(grade: &Grade) -> String {
     t
 }
 
-/// `alice: 5/7 pass (build ok, ..., lvs FAIL) in 12.3 s`, for progress output.
+/// `alice: 6.50 / 8 (fails lvs, sim) in 12.3 s, 31 tool runs`, for progress output.
 pub fn summary_line(grade: &Grade) -> String {
     let failed: Vec<&str> = grade.checks.iter().filter(|c| !c.passed).map(|c| c.check).collect();
     let verdict = if failed.is_empty() { "all pass".to_string() } else { format!("fails {}", failed.join(", ")) };
     format!(
-        "{}: {:.2} / {} ({verdict}) in {:.1} s",
+        "{}: {:.2} / {} ({verdict}) in {:.1} s, {} tool runs",
         grade.submission,
         grade.total(),
         grade.checks.len(),
-        grade.seconds
+        grade.seconds,
+        grade.tool_runs
     )
 }
 

@@ -8,15 +8,19 @@
 //! one with the same output level proves nothing. The sequence therefore reaches every
 //! checked (vector, output) level from a step where the model drives that output to the
 //! opposite level, and that step is sampled too: the output must have moved.
+//!
+//! A student's circuit may make ngspice crawl (an oscillator, a node stepping ever finer):
+//! each corner's transient stops after a count of time points
+//! ([`session::time_point_limit`]), and its unreached samples fail.
 use super::expect::ExpectedVector;
 use super::lab::Lab;
 use crate::charz::corner::{Corner, Process};
-use crate::tool;
+use crate::charz::session;
 use anyhow::{bail, Context, Result};
 use serde::Serialize;
+use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
-use std::time::Duration;
 
 /// Load on each output.
 pub const LOAD_FF: f64 = 5.0;
@@ -27,6 +31,8 @@ pub const HOLD_NS: f64 = 2.0;
 pub const SAMPLE_BEFORE_END_PS: f64 = 50.0;
 const STEP_PS: f64 = 10.0;
 const MARKER: &str = "@@";
+/// Marks the line giving a corner's count of time points.
+const POINTS_MARKER: &str = "@@points";
 /// Supply pins of the extracted subckt and the node each is tied to.
 const SUPPLIES: [(&str, &str); 4] = [("VPWR", "vpwr"), ("VPB", "vpwr"), ("VGND", "0"), ("VNB", "0")];
 /// The node a level shifter's VDDL port is tied to, at the lab's `low_supply_volts`.
@@ -61,7 +67,19 @@ pub struct SimReport {
     pub samples: Vec<Sample>,
     /// ngspice error lines, when any.
     pub errors: Vec<String>,
+    /// Time points each corner's transient took, by corner name.
+    pub time_points: BTreeMap<String, usize>,
+    /// The most time points a corner's transient may take.
+    pub time_point_limit: usize,
+    /// Wall-clock time, for reports only.
     pub seconds: f64,
+}
+
+impl SimReport {
+    /// The corners whose transient ngspice stopped at [`SimReport::time_point_limit`].
+    pub fn stopped_corners(&self) -> Vec<&str> {
+        self.time_points.iter().filter(|(_, &n)| n >= self.time_point_limit).map(|(c, _)| c.as_str()).collect()
+    }
 }
 
 /// The order the simulation applies the vectors in (indices into `expected`). Every
@@ -122,18 +140,20 @@ pub fn simulate(
     expected: &[ExpectedVector],
     steps: &[usize],
     dir: &Path,
-    limit: Duration,
 ) -> Result<SimReport> {
     let instance = instance_nodes(ports, lab)?;
     std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
     let netlist = std::path::absolute(netlist)?;
-    let mut session = String::from("* gatelabs grader: every legal vector at every corner\n.control\n");
+    let mut deck = String::from("* gatelabs grader: every legal vector at every corner\n.control\n");
     let mut planned = Vec::new();
+    let stop_ns = HOLD_NS * steps.len() as f64;
+    let time_point_limit = session::time_point_limit(stop_ns * 1e-9, STEP_PS * 1e-12);
     for corner in corners() {
         let file = format!("{}.cir", corner.name());
         std::fs::write(dir.join(&file), circuit(&netlist, &instance, lab, expected, steps, &corner)?)?;
-        let stop_ns = HOLD_NS * steps.len() as f64;
-        writeln!(session, "source {file}\ntran {STEP_PS}p {stop_ns}n")?;
+        let bound = session::time_point_stop(stop_ns * 1e-9, STEP_PS * 1e-12);
+        writeln!(deck, "source {file}\n{bound}\ntran {STEP_PS}p {stop_ns}n")?;
+        writeln!(deck, "let time_points = length(time)\necho \"{POINTS_MARKER} {} $&time_points\"", corner.name())?;
         for (step, &k) in steps.iter().enumerate() {
             for (output, want) in lab.outputs.iter().zip(&expected[k].outputs) {
                 if !output.checked || !matches!(want, '0' | '1') {
@@ -141,8 +161,8 @@ pub fn simulate(
                 }
                 let name = format!("s{step}_{}", output.name.to_lowercase());
                 let at_ps = (step + 1) as f64 * HOLD_NS * 1000.0 - SAMPLE_BEFORE_END_PS;
-                writeln!(session, "meas tran {name} find v({}) at={at_ps}p", output_node(&output.name))?;
-                writeln!(session, "echo \"{MARKER} {} {step} {} $&{name}\"", corner.name(), output.name)?;
+                writeln!(deck, "meas tran {name} find v({}) at={at_ps}p", output_node(&output.name))?;
+                writeln!(deck, "echo \"{MARKER} {} {step} {} $&{name}\"", corner.name(), output.name)?;
                 let vdd = output_supply(lab, &corner);
                 let limit_volts = if *want == '0' { output.vol_max * vdd } else { output.voh_min * vdd };
                 planned.push(Sample {
@@ -158,16 +178,12 @@ pub fn simulate(
                 });
             }
         }
-        writeln!(session, "destroy all")?;
+        writeln!(deck, "destroy all")?;
     }
-    session.push_str(".endc\n.end\n");
-    crate::models::write_spiceinit(dir)?;
-    std::fs::write(dir.join("session.sp"), session)?;
-    let run = tool::run("ngspice", &["-b", "session.sp"], dir, limit)?;
+    deck.push_str(".endc\n.end\n");
+    std::fs::write(dir.join("session.sp"), deck)?;
+    let run = session::ngspice("session.sp", dir)?;
     std::fs::write(dir.join("ngspice.log"), run.text())?;
-    if run.timed_out {
-        bail!("ngspice did not finish within {:.0} s (see {})", limit.as_secs_f64(), dir.join("ngspice.log").display());
-    }
     let samples = planned
         .into_iter()
         .map(|mut s| {
@@ -176,7 +192,23 @@ pub fn simulate(
             s
         })
         .collect();
-    Ok(SimReport { samples, errors: error_lines(&run.text()), seconds: run.seconds })
+    Ok(SimReport {
+        samples,
+        errors: error_lines(&run.text()),
+        time_points: time_points(&run.stdout),
+        time_point_limit,
+        seconds: run.seconds,
+    })
+}
+
+/// The `@@points corner count` lines: time points by corner.
+fn time_points(stdout: &str) -> BTreeMap<String, usize> {
+    session::output_lines(stdout)
+        .filter_map(|line| {
+            let mut fields = line.trim().strip_prefix(POINTS_MARKER)?.split_whitespace();
+            Some((fields.next()?.to_string(), fields.next()?.parse().ok()?))
+        })
+        .collect()
 }
 
 /// The supply an output swings to: VPWR, or a down-shifter's low supply.
@@ -263,7 +295,7 @@ fn circuit(
 
 /// The value of the `@@ corner step output value` line, if it holds a number.
 fn find_value(stdout: &str, corner: &str, step: usize, output: &str) -> Option<f64> {
-    stdout.lines().find_map(|line| {
+    session::output_lines(stdout).find_map(|line| {
         let fields: Vec<&str> = line.trim().strip_prefix(MARKER)?.split_whitespace().collect();
         match fields[..] {
             [c, k, o, value] if c == corner && k.parse() == Ok(step) && o == output => value.parse().ok(),
@@ -274,8 +306,7 @@ fn find_value(stdout: &str, corner: &str, step: usize, output: &str) -> Option<f
 
 /// ngspice's error and convergence messages.
 fn error_lines(text: &str) -> Vec<String> {
-    let mut lines: Vec<String> = text
-        .lines()
+    let mut lines: Vec<String> = session::output_lines(text)
         .map(str::trim)
         .filter(|l| {
             let lower = l.to_lowercase();
@@ -299,6 +330,15 @@ mod tests {
         assert_eq!(find_value(out, "ss_125C_1v60", 1, "Y"), None);
         assert_eq!(find_value(out, "tt_027C_1v80", 2, "Y"), None);
         assert_eq!(error_lines(out), ["Error: measure s1_y failed"]);
+    }
+
+    #[test]
+    fn a_corner_that_reached_the_time_point_limit_is_named() {
+        let out = "@@points tt_027C_1v80 1632\n@@ tt_027C_1v80 1 Y 1.79\n Reference value :  1.2e-09\r@@points ss_125C_1v60 32640\n";
+        let time_points = time_points(out);
+        assert_eq!(time_points.len(), 2);
+        let report = SimReport { samples: Vec::new(), errors: Vec::new(), time_points, time_point_limit: 32640, seconds: 0.0 };
+        assert_eq!(report.stopped_corners(), ["ss_125C_1v60"]);
     }
 
     fn lab(outputs: &[&str]) -> Lab {

@@ -14,7 +14,7 @@ use crate::tech::{self, EDGE_LAYERS};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 /// One of our cells: a GDS file and its top cell.
 #[derive(Debug, Clone)]
@@ -181,7 +181,7 @@ fn paths(cells: &[AbutCell]) -> Result<Vec<(String, String)>> {
 }
 
 /// Runs the geometric screen; the full list of failing junctions goes to `<out>/screen.json`.
-pub fn screen(cells: &[AbutCell], out: &Path, limit: Duration) -> Result<Screen> {
+pub fn screen(cells: &[AbutCell], out: &Path) -> Result<Screen> {
     let dir = output_dir(out)?;
     let layers: Vec<serde_json::Value> = EDGE_LAYERS
         .iter()
@@ -199,7 +199,7 @@ pub fn screen(cells: &[AbutCell], out: &Path, limit: Duration) -> Result<Screen>
     let kit_gds = kit::gds();
     let spec_path = write_json(&dir, "screen_spec.json", &spec)?;
     let args = [kit_gds.to_str().unwrap_or_default(), spec_path.to_str().unwrap_or_default()];
-    run_python("abut_screen.py", &args, &dir, limit)
+    run_python("abut_screen.py", &args, &dir)
 }
 
 /// Every failing junction of the last [`screen`] into `out`.
@@ -247,14 +247,14 @@ fn write_json(dir: &Path, name: &str, value: &serde_json::Value) -> Result<std::
 }
 
 /// Runs `abut_place.py` on `bands` of `cells` (and kit cells), writing `out_gds`.
-fn place_bands(cells: &[AbutCell], bands: Vec<Vec<serde_json::Value>>, top: &str, out_gds: &Path, limit: Duration) -> Result<Placed> {
+fn place_bands(cells: &[AbutCell], bands: Vec<Vec<serde_json::Value>>, top: &str, out_gds: &Path) -> Result<Placed> {
     let dir = output_dir(out_gds.parent().unwrap_or(Path::new(".")))?;
     let out_gds = dir.join(out_gds.file_name().unwrap_or_default());
     let plan = serde_json::json!({"top": top, "cells": paths(cells)?, "bands": bands});
     let kit_gds = kit::gds();
     let plan_path = write_json(&dir, &format!("{top}_plan.json"), &plan)?;
     let args = [kit_gds.to_str().unwrap_or_default(), plan_path.to_str().unwrap_or_default(), out_gds.to_str().unwrap_or_default()];
-    let mut placed: Placed = run_python("abut_place.py", &args, &dir, limit)?;
+    let mut placed: Placed = run_python("abut_place.py", &args, &dir)?;
     placed.layout.gds = out_gds;
     Ok(placed)
 }
@@ -262,7 +262,7 @@ fn place_bands(cells: &[AbutCell], bands: Vec<Vec<serde_json::Value>>, top: &str
 /// The grader's abutment context of one cell, in one layout: two rows (the second
 /// flipped) of `tap | C | C | tap | C | M | tap | M | C | tap` (M mirrored, as
 /// [`super::abutment_array`]), then the cell on both sides of each kit cell in `picks`.
-pub fn kit_array(cell: &AbutCell, picks: &[KitPick], out_gds: &Path, limit: Duration) -> Result<Placement> {
+pub fn kit_array(cell: &AbutCell, picks: &[KitPick], out_gds: &Path) -> Result<Placement> {
     let start = Instant::now();
     let c = item(&cell.top);
     let m = serde_json::json!({"cell": cell.top, "mirror": true});
@@ -270,7 +270,7 @@ pub fn kit_array(cell: &AbutCell, picks: &[KitPick], out_gds: &Path, limit: Dura
     let row = vec![tap.clone(), c.clone(), c.clone(), tap.clone(), c.clone(), m.clone(), tap.clone(), m, c, tap];
     let mut bands = vec![row.clone(), row];
     bands.extend(kit_bands(std::slice::from_ref(cell), picks));
-    let placed = place_bands(std::slice::from_ref(cell), bands, &format!("{}_kit_array", cell.top), out_gds, limit)?;
+    let placed = place_bands(std::slice::from_ref(cell), bands, &format!("{}_kit_array", cell.top), out_gds)?;
     let [width, height] = placed.frames.get(&cell.top).copied().unwrap_or_default();
     let row_height = tech::unithd().height;
     Ok(Placement {
@@ -284,7 +284,7 @@ pub fn kit_array(cell: &AbutCell, picks: &[KitPick], out_gds: &Path, limit: Dura
 }
 
 /// Writes the pair layout of `cells` and the kit cells `picks` to `out_gds`.
-pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path, limit: Duration) -> Result<PairLayout> {
+pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path) -> Result<PairLayout> {
     let tap = item(kit::TAP);
     let mut bands = Vec::new();
     for a in cells {
@@ -298,33 +298,33 @@ pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path, limit:
         bands.extend([row, above]);
     }
     bands.extend(kit_bands(cells, picks));
-    let mut layout = place_bands(cells, bands, "gatelabs_abutment", out_gds, limit)?.layout;
+    let mut layout = place_bands(cells, bands, "gatelabs_abutment", out_gds)?.layout;
     layout.own_pairs = cells.len() * cells.len();
     layout.kit_cells = picks.len();
     Ok(layout)
 }
 
 /// The whole check: screen, pair layout, both decks; tool output under `out`.
-pub fn check_abutment(cells: &[AbutCell], out: &Path, limit: Duration) -> Result<AbutmentReport> {
+pub fn check_abutment(cells: &[AbutCell], out: &Path) -> Result<AbutmentReport> {
     if cells.is_empty() {
         return Err(SignoffError::tool("abutment", "no cells given"));
     }
     let mut stage_seconds = Vec::new();
     let mut timed = |name: &str, start: Instant| stage_seconds.push((name.to_string(), start.elapsed().as_secs_f64()));
     let t = Instant::now();
-    let screen = screen(cells, out, limit)?;
+    let screen = screen(cells, out)?;
     timed("screen", t);
     let t = Instant::now();
-    let layout = pair_layout(cells, &screen.cover, &out.join("pairs.gds"), limit)?;
+    let layout = pair_layout(cells, &screen.cover, &out.join("pairs.gds"))?;
     timed("layout", t);
     // The two decks read the same GDS and each keeps about one core busy: run them side by side.
     let start = Instant::now();
     let (magic, klayout) = std::thread::scope(|scope| {
         let magic = scope.spawn(|| {
-            let report = magic_drc(&layout.gds, &layout.top, &out.join("magic"), limit);
+            let report = magic_drc(&layout.gds, &layout.top, &out.join("magic"));
             (report, start.elapsed())
         });
-        let klayout = klayout_drc::klayout_drc_hierarchical(&layout.gds, &layout.top, &out.join("klayout"), limit);
+        let klayout = klayout_drc::klayout_drc_hierarchical(&layout.gds, &layout.top, &out.join("klayout"));
         let klayout_seconds = start.elapsed();
         let (magic, magic_seconds) = magic.join().expect("the Magic DRC thread panicked");
         (magic.map(|r| (r, magic_seconds)), klayout.map(|r| (r, klayout_seconds)))

@@ -5,11 +5,7 @@
 use super::{abutment_array, beside_kit_rows, check_abutment, extract, klayout_drc, lvs, magic_drc, tap_wrap, xor_against_kit, AbutCell, DrcReport, LvsReport, XorReport};
 use serde::Serialize;
 use std::path::{Path, PathBuf};
-use std::time::{Duration, Instant};
-
-const LIMIT: Duration = Duration::from_secs(180);
-/// The abutment layout holds every pair of cells: larger than one cell's runs.
-const ABUTMENT_LIMIT: Duration = Duration::from_secs(600);
+use std::time::Instant;
 
 /// Results of every sign-off stage of one cell.
 #[derive(Debug, Serialize)]
@@ -58,42 +54,43 @@ pub fn sign_off(gds: &Path, top: &str, cdl: &Path, out: &Path) -> super::Result<
         let t = Instant::now();
         let placed_gds = out.join(file);
         let placed = match file {
-            "tapwrap.gds" => tap_wrap(gds, top, &placed_gds, LIMIT)?,
-            "array.gds" => abutment_array(gds, top, &placed_gds, LIMIT)?,
-            _ => beside_kit_rows(gds, top, &placed_gds, LIMIT)?,
+            "tapwrap.gds" => tap_wrap(gds, top, &placed_gds)?,
+            "array.gds" => abutment_array(gds, top, &placed_gds)?,
+            _ => beside_kit_rows(gds, top, &placed_gds)?,
         };
         // A multi-height cell's top and bottom edges also meet single-height kit rows.
         if placed.kit_rows > 1 && i == 0 {
             placements.push(("beside kit rows", "kitrows.gds"));
         }
         let dir = out.join(file.trim_end_matches(".gds"));
-        drc.push((format!("Magic, {placement}"), magic_drc(&placed.gds, &placed.top, &dir, LIMIT)?));
-        drc.push((format!("KLayout, {placement}"), klayout_drc(&placed.gds, &placed.top, &dir, LIMIT)?));
+        drc.push((format!("Magic, {placement}"), magic_drc(&placed.gds, &placed.top, &dir)?));
+        drc.push((format!("KLayout, {placement}"), klayout_drc(&placed.gds, &placed.top, &dir)?));
         timed(&format!("DRC {placement}"), t);
     }
     let t = Instant::now();
-    let extraction = extract(gds, top, &out.join("extract"), LIMIT)?;
-    let lvs = lvs(&extraction.lvs_spice, cdl, top, &out.join("lvs"), LIMIT)?;
+    let extraction = extract(gds, top, &out.join("extract"))?;
+    let lvs = lvs(&extraction.lvs_spice, cdl, top, &out.join("lvs"))?;
     timed("extract+LVS", t);
     let t = Instant::now();
-    let xor = xor_against_kit(gds, top, LIMIT)?;
+    let xor = xor_against_kit(gds, top)?;
     timed("XOR", t);
     Ok(CellSignoff { top: top.to_string(), drc, lvs, xor, stage_seconds })
 }
 
 /// Sign off every cell folder in `cells` (views read from `built/<cell>/`, tool output
 /// under `out/<cell>/`) in parallel, print one block per cell, then check their abutment
-/// (under `out/abutment/`), and fail if any cell or the abutment fails.
+/// (under `out/abutment/`), and fail if any cell or the abutment fails. A tool that could
+/// not be run stops the sign-off with that infrastructure error instead of a FAIL.
 pub fn sign_off_cells(cells: &[PathBuf], built: &Path, out: &Path) -> anyhow::Result<()> {
     use rayon::prelude::*;
-    let results: Vec<(String, anyhow::Result<CellSignoff>)> = cells
+    let results: Vec<(String, super::Result<CellSignoff>)> = cells
         .par_iter()
         .map(|dir| {
             let src = crate::build::CellSources::new(dir);
             let name = src.short_name.clone();
             let gds = built.join(&name).join(format!("{name}.gds"));
             let top = format!("gatelabs__{name}");
-            let r = sign_off(&gds, &top, &src.view("cdl"), &out.join(&name)).map_err(anyhow::Error::from);
+            let r = sign_off(&gds, &top, &src.view("cdl"), &out.join(&name));
             eprintln!("signed off {name}");
             (name, r)
         })
@@ -107,6 +104,7 @@ pub fn sign_off_cells(cells: &[PathBuf], built: &Path, out: &Path) -> anyhow::Re
                     failed.push(name);
                 }
             }
+            Err(e) if e.infrastructure().is_some() => return Err(e.into()),
             Err(e) => {
                 println!("{name}: FAIL\n  {e:#}");
                 failed.push(name);
@@ -122,13 +120,14 @@ pub fn sign_off_cells(cells: &[PathBuf], built: &Path, out: &Path) -> anyhow::Re
         })
         .collect();
     eprintln!("checking abutment of {} cells", abut_cells.len());
-    match check_abutment(&abut_cells, &out.join("abutment"), ABUTMENT_LIMIT) {
+    match check_abutment(&abut_cells, &out.join("abutment")) {
         Ok(report) => {
             println!("abutment: {}\n{}", if report.passed() { "PASS" } else { "FAIL" }, report.summary());
             if !report.passed() {
                 failed.push("abutment".into());
             }
         }
+        Err(e) if e.infrastructure().is_some() => return Err(e.into()),
         Err(e) => {
             println!("abutment: FAIL\n  {e:#}");
             failed.push("abutment".into());

@@ -17,8 +17,9 @@ pub enum SignoffError {
     },
     #[error("no `.subckt {cell}` in {netlist}")]
     NoSuchSubckt { netlist: PathBuf, cell: String },
-    #[error("{tool} timed out after {seconds:.1} s")]
-    TimedOut { tool: String, seconds: f64 },
+    /// A tool that could not be run to its end: never a verdict on the input.
+    #[error(transparent)]
+    Infrastructure(#[from] crate::tool::ToolError),
     #[error("{tool} failed: {detail}")]
     Tool { tool: String, detail: String },
     #[error("{path}: {source}")]
@@ -33,6 +34,14 @@ impl SignoffError {
         SignoffError::Io {
             path: path.into(),
             source,
+        }
+    }
+
+    /// The tool that could not be run, when that is what went wrong.
+    pub fn infrastructure(&self) -> Option<&crate::tool::ToolError> {
+        match self {
+            SignoffError::Infrastructure(e) => Some(e),
+            _ => None,
         }
     }
 

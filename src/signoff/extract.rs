@@ -4,7 +4,6 @@ use super::runner::{gds_with_cell, output_dir, records, run_magic, stages};
 use super::{Result, SignoffError, Stage};
 use serde::Serialize;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 #[derive(Debug, Clone, Serialize)]
 pub struct Extraction {
@@ -24,7 +23,7 @@ pub struct Extraction {
 }
 
 /// Extracts `top` of `gds` into `out_dir` (which also receives Magic's .ext/.sim files).
-pub fn extract(gds: &Path, top: &str, out_dir: &Path, limit: Duration) -> Result<Extraction> {
+pub fn extract(gds: &Path, top: &str, out_dir: &Path) -> Result<Extraction> {
     let gds = gds_with_cell(gds, top)?;
     let dir = output_dir(out_dir)?;
     let netlists =
@@ -36,7 +35,6 @@ pub fn extract(gds: &Path, top: &str, out_dir: &Path, limit: Duration) -> Result
         "extract.tcl",
         &[("gds", gds.to_str().unwrap_or_default()), ("top", top)],
         &dir,
-        limit,
     )?;
     let [lvs_spice, pex_spice, rc_spice] = netlists;
     let text = std::fs::read_to_string(&lvs_spice)

@@ -5,7 +5,6 @@ use super::{Rect, Result};
 use crate::tech::GdsLayer;
 use serde::{Deserialize, Serialize};
 use std::path::Path;
-use std::time::Duration;
 
 /// One change to the copied cell; boxes are in microns.
 #[derive(Debug, Clone, Copy)]
@@ -29,7 +28,6 @@ pub fn edit_gds(
     top: &str,
     edits: &[Edit],
     out_gds: &Path,
-    limit: Duration,
 ) -> Result<EditCount> {
     let gds = gds_with_cell(gds, top)?;
     let dir = output_dir(out_gds.parent().unwrap_or(Path::new(".")))?;
@@ -42,7 +40,7 @@ pub fn edit_gds(
         out_gds.to_str().unwrap_or_default(),
         edits.as_str(),
     ];
-    run_python("gds_edit.py", &args, &dir, limit)
+    run_python("gds_edit.py", &args, &dir)
 }
 
 fn edit_json(edit: &Edit) -> serde_json::Value {

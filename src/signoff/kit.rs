@@ -4,7 +4,6 @@ use super::gds_edit::edit_gds;
 use super::{Result, SignoffError};
 use crate::tool;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 /// The kit's tap cell, placed at the ends of every sign-off row.
 pub const TAP: &str = "sky130_fd_sc_hd__tapvpwrvgnd_1";
@@ -20,8 +19,8 @@ pub fn spice() -> PathBuf {
 }
 
 /// Writes kit cell `cell` alone (flattened) to `out_gds`.
-pub fn copy_cell(cell: &str, out_gds: &Path, limit: Duration) -> Result<()> {
-    edit_gds(&gds(), cell, &[], out_gds, limit).map(|_| ())
+pub fn copy_cell(cell: &str, out_gds: &Path) -> Result<()> {
+    edit_gds(&gds(), cell, &[], out_gds).map(|_| ())
 }
 
 /// The `.subckt cell ... .ends` block of the kit SPICE.

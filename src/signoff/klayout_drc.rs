@@ -11,7 +11,7 @@ use super::{Rect, Result, RuleViolations, SignoffError, Stage};
 use crate::tool;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 /// One layout for [`klayout_drc_batch`]: `top` of `gds`, flattened into
 /// `<out_dir>/flat.gds`, reported in `<out_dir>/klayout_drc.lyrdb`.
@@ -27,24 +27,24 @@ pub struct DrcJob<'a> {
 /// the flat run's (the NPC-damaged abutment array gives npc.1 x62, npc.2 x2 both ways);
 /// markers are in the coordinates of the cell they fall in, so use it where only counts
 /// matter. Report: `<out_dir>/klayout_drc.lyrdb`.
-pub fn klayout_drc_hierarchical(gds: &Path, top: &str, out_dir: &Path, limit: Duration) -> Result<DrcReport> {
+pub fn klayout_drc_hierarchical(gds: &Path, top: &str, out_dir: &Path) -> Result<DrcReport> {
     let gds = gds_with_cell(gds, top)?;
     let dir = output_dir(out_dir)?;
-    let mut reports = run_deck(&[(gds, top, dir)], Vec::new(), Instant::now(), limit)?;
+    let mut reports = run_deck(&[(gds, top, dir)], Vec::new(), Instant::now())?;
     Ok(reports.remove(0))
 }
 
 /// Runs the kit deck on `top` of `gds`, flattened into `<out_dir>/flat.gds`; the report
 /// is `<out_dir>/klayout_drc.lyrdb`.
-pub fn klayout_drc(gds: &Path, top: &str, out_dir: &Path, limit: Duration) -> Result<DrcReport> {
-    let mut reports = klayout_drc_batch(&[DrcJob { gds, top, out_dir }], limit)?;
+pub fn klayout_drc(gds: &Path, top: &str, out_dir: &Path) -> Result<DrcReport> {
+    let mut reports = klayout_drc_batch(&[DrcJob { gds, top, out_dir }])?;
     Ok(reports.remove(0))
 }
 
 /// Runs the kit deck on several layouts in one KLayout process, one after the other
 /// (`scripts/signoff/klayout_drc_many.rb` gives each a fresh DRC engine, as `klayout -r
 /// deck` does): KLayout's start-up, about 2.3 s, is paid once. Reports in job order.
-pub fn klayout_drc_batch(jobs: &[DrcJob], limit: Duration) -> Result<Vec<DrcReport>> {
+pub fn klayout_drc_batch(jobs: &[DrcJob]) -> Result<Vec<DrcReport>> {
     if jobs.is_empty() {
         return Ok(Vec::new());
     }
@@ -55,7 +55,7 @@ pub fn klayout_drc_batch(jobs: &[DrcJob], limit: Duration) -> Result<Vec<DrcRepo
         let gds = gds_with_cell(job.gds, job.top)?;
         let dir = output_dir(job.out_dir)?;
         let flat = dir.join("flat.gds");
-        edit_gds(&gds, job.top, &[], &flat, limit)?;
+        edit_gds(&gds, job.top, &[], &flat)?;
         inputs.push(gds);
         layouts.push((flat, job.top, dir));
     }
@@ -63,7 +63,7 @@ pub fn klayout_drc_batch(jobs: &[DrcJob], limit: Duration) -> Result<Vec<DrcRepo
         name: "flatten".into(),
         seconds: start.elapsed().as_secs_f64(),
     };
-    let mut reports = run_deck(&layouts, vec![flatten], start, limit)?;
+    let mut reports = run_deck(&layouts, vec![flatten], start)?;
     // Name the layout as given, not its flat copy.
     for (report, gds) in reports.iter_mut().zip(inputs) {
         report.gds = gds;
@@ -73,7 +73,7 @@ pub fn klayout_drc_batch(jobs: &[DrcJob], limit: Duration) -> Result<Vec<DrcRepo
 
 /// One KLayout process running the kit deck on each `(gds, top, out_dir)` in turn;
 /// `stages` (e.g. flattening) come before the check in each report's stage list.
-fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], stages: Vec<Stage>, start: Instant, limit: Duration) -> Result<Vec<DrcReport>> {
+fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], stages: Vec<Stage>, start: Instant) -> Result<Vec<DrcReport>> {
     let mut list = String::new();
     for (gds, top, dir) in layouts {
         let report = dir.join("klayout_drc.lyrdb");
@@ -103,7 +103,7 @@ fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], stages: Vec<Stage>, start: Ins
     for define in &defines {
         args.extend(["-rd", define.as_str()]);
     }
-    let run = run("klayout", &args, run_dir, limit)?;
+    let run = run("klayout", &args, run_dir)?;
     let mut reports = Vec::with_capacity(layouts.len());
     for (gds, top, dir) in layouts {
         let report = dir.join("klayout_drc.lyrdb");

@@ -6,7 +6,6 @@ use super::{Result, SignoffError};
 use crate::tool;
 use serde::Serialize;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 /// One side-by-side entry of netgen's mismatch listing.
 #[derive(Debug, Clone, PartialEq, Serialize)]
@@ -107,7 +106,6 @@ pub fn lvs(
     reference: &Path,
     cell: &str,
     out_dir: &Path,
-    limit: Duration,
 ) -> Result<LvsReport> {
     let extracted = existing_file(extracted)?;
     let reference = existing_file(reference)?;
@@ -139,7 +137,7 @@ pub fn lvs(
         setup.to_str().unwrap_or_default(),
         report.to_str().unwrap_or_default(),
     ];
-    let run = run("netgen", &args, &dir, limit)?;
+    let run = run("netgen", &args, &dir)?;
     let text = std::fs::read_to_string(&report).map_err(|_| {
         SignoffError::tool(
             "netgen",

@@ -4,17 +4,15 @@ use super::drc::{group, Deck, DrcReport};
 use super::runner::{gds_with_cell, output_dir, records, run_magic, stages};
 use super::{Rect, Result, SignoffError};
 use std::path::Path;
-use std::time::Duration;
 
 /// Runs Magic DRC on `top` of `gds`; the log goes to `<out_dir>/magic_drc.tcl.log`.
-pub fn magic_drc(gds: &Path, top: &str, out_dir: &Path, limit: Duration) -> Result<DrcReport> {
+pub fn magic_drc(gds: &Path, top: &str, out_dir: &Path) -> Result<DrcReport> {
     let gds = gds_with_cell(gds, top)?;
     let dir = output_dir(out_dir)?;
     let run = run_magic(
         "magic_drc.tcl",
         &[("gds", gds.to_str().unwrap_or_default()), ("top", top)],
         &dir,
-        limit,
     )?;
     let mut violations = Vec::new();
     for record in records(&run.stdout).filter(|r| r.first() == Some(&"box")) {

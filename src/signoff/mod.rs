@@ -2,7 +2,7 @@
 //! netgen LVS, XOR uniqueness against the kit, and PNG rendering.
 //!
 //! Every runner takes a GDS file plus its top cell name, checks both before starting a
-//! tool, runs the tool under a time limit, and returns a typed, serialisable result
+//! tool, runs the tool to its end, and returns a typed, serialisable result
 //! parsed from the tool's own output (never its exit code: netgen and `klayout -b` exit 0
 //! on failure). The Tcl and Python the runners drive live in `scripts/signoff/`.
 mod error;

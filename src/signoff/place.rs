@@ -5,7 +5,7 @@ use super::runner::{gds_with_cell, output_dir, run_python};
 use super::Result;
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 /// A written wrapper GDS.
 #[derive(Debug, Clone, Serialize)]
@@ -29,24 +29,24 @@ struct ScriptResult {
 }
 
 /// tap | CELL | tap in one row, written to `out_gds`.
-pub fn tap_wrap(gds: &Path, top: &str, out_gds: &Path, limit: Duration) -> Result<Placement> {
-    place("tap", gds, top, out_gds, limit)
+pub fn tap_wrap(gds: &Path, top: &str, out_gds: &Path) -> Result<Placement> {
+    place("tap", gds, top, out_gds)
 }
 
 /// Two rows, the second flipped to share a rail, each tap | C | C | tap | C | M | tap | M | C | tap
 /// (M mirrored left-right), so all three kinds of abutment are checked;
 /// written to `out_gds`.
-pub fn abutment_array(gds: &Path, top: &str, out_gds: &Path, limit: Duration) -> Result<Placement> {
-    place("array", gds, top, out_gds, limit)
+pub fn abutment_array(gds: &Path, top: &str, out_gds: &Path) -> Result<Placement> {
+    place("array", gds, top, out_gds)
 }
 
 /// tap | CELL | tap with a row of kit cells (and fills) below and above, each sharing
 /// the cell's outer rail; written to `out_gds`.
-pub fn beside_kit_rows(gds: &Path, top: &str, out_gds: &Path, limit: Duration) -> Result<Placement> {
-    place("kitrows", gds, top, out_gds, limit)
+pub fn beside_kit_rows(gds: &Path, top: &str, out_gds: &Path) -> Result<Placement> {
+    place("kitrows", gds, top, out_gds)
 }
 
-fn place(mode: &str, gds: &Path, top: &str, out_gds: &Path, limit: Duration) -> Result<Placement> {
+fn place(mode: &str, gds: &Path, top: &str, out_gds: &Path) -> Result<Placement> {
     let start = Instant::now();
     let gds = gds_with_cell(gds, top)?;
     let dir = output_dir(out_gds.parent().unwrap_or(Path::new(".")))?;
@@ -59,7 +59,7 @@ fn place(mode: &str, gds: &Path, top: &str, out_gds: &Path, limit: Duration) -> 
         kit_gds.to_str().unwrap_or_default(),
         out_gds.to_str().unwrap_or_default(),
     ];
-    let placed: ScriptResult = run_python("place.py", &args, &dir, limit)?;
+    let placed: ScriptResult = run_python("place.py", &args, &dir)?;
     Ok(Placement {
         gds: out_gds,
         top: placed.top,

@@ -4,10 +4,6 @@ use super::{Rect, Result};
 use crate::tool;
 use serde::Deserialize;
 use std::path::Path;
-use std::time::Duration;
-
-/// Rendering one cell takes well under a second; this only guards against a hang.
-const RENDER_LIMIT: Duration = Duration::from_secs(60);
 
 #[derive(Deserialize)]
 struct ScriptResult {}
@@ -29,6 +25,6 @@ pub fn render_png(gds: &Path, top: &str, markers: &[Rect], out_png: &Path, width
         out_png.to_str().unwrap_or_default(),
         width.as_str(),
     ];
-    let _: ScriptResult = run_python("render.py", &args, &dir, RENDER_LIMIT)?;
+    let _: ScriptResult = run_python("render.py", &args, &dir)?;
     Ok(())
 }

@@ -4,7 +4,6 @@ use super::{Result, SignoffError, Stage};
 use crate::tool::{self, ToolRun};
 use serde::de::DeserializeOwned;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 /// Lines of output kept in an error message when a tool gave no result.
 const TAIL_LINES: usize = 15;
@@ -76,17 +75,9 @@ fn python() -> Result<PathBuf> {
     }
 }
 
-/// Runs a tool; a timeout or a failure to start becomes an error.
-pub(crate) fn run(program: &str, args: &[&str], dir: &Path, limit: Duration) -> Result<ToolRun> {
-    let run = tool::run(program, args, dir, limit)
-        .map_err(|e| SignoffError::tool(program, e.to_string()))?;
-    if run.timed_out {
-        return Err(SignoffError::TimedOut {
-            tool: program.to_string(),
-            seconds: run.seconds,
-        });
-    }
-    Ok(run)
+/// Runs a tool to its end; one that cannot be run is an infrastructure error.
+pub(crate) fn run(program: &str, args: &[&str], dir: &Path) -> Result<ToolRun> {
+    Ok(tool::run(program, args, dir)?)
 }
 
 /// Runs `scripts/signoff/<name>` with the venv Python and decodes its `SIGNOFF_RESULT` JSON line.
@@ -94,13 +85,12 @@ pub(crate) fn run_python<T: DeserializeOwned>(
     name: &str,
     args: &[&str],
     dir: &Path,
-    limit: Duration,
 ) -> Result<T> {
     let python = python()?;
     let script = script(name);
     let mut full: Vec<&str> = vec![script.to_str().unwrap_or_default()];
     full.extend_from_slice(args);
-    let run = run(python.to_str().unwrap_or_default(), &full, dir, limit)?;
+    let run = run(python.to_str().unwrap_or_default(), &full, dir)?;
     let text = run.text();
     if let Some(message) = text.lines().find_map(|l| l.strip_prefix("SIGNOFF_ERROR ")) {
         return Err(SignoffError::tool(name, message.trim()));
@@ -122,7 +112,6 @@ pub(crate) fn run_magic(
     name: &str,
     vars: &[(&str, &str)],
     dir: &Path,
-    limit: Duration,
 ) -> Result<ToolRun> {
     let mut driver = String::new();
     for (key, value) in vars {
@@ -139,7 +128,7 @@ pub(crate) fn run_magic(
         rcfile.to_str().unwrap_or_default(),
         driver_path.to_str().unwrap_or_default(),
     ];
-    let run = run("magic", &args, dir, limit)?;
+    let run = run("magic", &args, dir)?;
     let log = dir.join(format!("{name}.log"));
     std::fs::write(&log, run.text()).map_err(|e| SignoffError::io(&log, e))?;
     if !records(&run.stdout).any(|r| r.first() == Some(&"done")) {

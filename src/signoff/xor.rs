@@ -6,7 +6,7 @@ use super::Result;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 /// The kit cell with the smallest XOR area.
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -43,7 +43,7 @@ struct ScriptResult {
 }
 
 /// Compares `top` of `gds` with the kit library.
-pub fn xor_against_kit(gds: &Path, top: &str, limit: Duration) -> Result<XorReport> {
+pub fn xor_against_kit(gds: &Path, top: &str) -> Result<XorReport> {
     let start = Instant::now();
     let gds = gds_with_cell(gds, top)?;
     let dir = gds.parent().unwrap_or(Path::new("/")).to_path_buf();
@@ -53,7 +53,7 @@ pub fn xor_against_kit(gds: &Path, top: &str, limit: Duration) -> Result<XorRepo
         top,
         kit_gds.to_str().unwrap_or_default(),
     ];
-    let result: ScriptResult = run_python("xor_kit.py", &args, &dir, limit)?;
+    let result: ScriptResult = run_python("xor_kit.py", &args, &dir)?;
     Ok(XorReport {
         candidates: result.candidates,
         closest: result.closest,

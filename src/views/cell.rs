@@ -10,10 +10,6 @@ use crate::charz::{CellSpec, OutputSpec, SupplyPins};
 use crate::symbolic::{self, PinDirection};
 use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
-use std::time::Duration;
-
-/// Limit for one Magic extraction.
-const EXTRACT_LIMIT: Duration = Duration::from_secs(300);
 
 /// The sources of a cell read and its logic known; nothing built yet.
 #[derive(Debug, Clone)]
@@ -268,7 +264,6 @@ pub fn prepare(view: CellView, build_root: &Path) -> Result<PreparedCell> {
         &gds,
         &view.name,
         &build_root.join("views").join(&view.short).join("extract"),
-        EXTRACT_LIMIT,
     )
     .with_context(|| format!("extracting {}", view.short))?;
     let mut supplies = SupplyPins::for_pins(&ext.pins);

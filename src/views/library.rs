@@ -84,7 +84,7 @@ pub fn prepare_cells(
                 );
                 cells.push(c)
             }
-            Err(e) if skip_failures => {
+            Err(e) if skip_failures && crate::tool::infrastructure(&e).is_none() => {
                 eprintln!("notice: skipping {}: {e:#}", dir.display())
             }
             Err(e) => return Err(e.context(format!("preparing {}", dir.display()))),
@@ -111,7 +111,7 @@ pub fn characterize_cells(
     let start = Instant::now();
     let mut specs: Vec<_> = cells.iter().map(PreparedCell::spec).collect();
     specs.extend(cells.iter().filter_map(PreparedCell::complement_spec));
-    let all = characterize_all(&all_jobs(&specs, corners), options);
+    let all = characterize_all(&all_jobs(&specs, corners), options)?;
     let outcomes = merge_complements(cells, all);
     let pass_jobs: Vec<(&PreparedCell, Corner)> = cells
         .iter()

@@ -19,7 +19,6 @@ use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
-use std::time::Duration;
 
 /// Test current for the on-resistance, A.
 const TEST_CURRENT_A: f64 = 10e-6;
@@ -284,7 +283,8 @@ fn run(cell: &PreparedCell, corner: &Corner, path: PassPath, dir: &Path) -> Resu
         )?;
     }
     writeln!(d, "rusage\n.endc\n.end")?;
-    let (stdout, timing) = session::run(&d, dir, Duration::from_secs(300), 2)?;
+    // One operating point per level and the transient.
+    let (stdout, timing) = session::run(&d, dir, levels.len() + 1)?;
     let mut values: BTreeMap<String, f64> = BTreeMap::new();
     for line in stdout.lines().filter_map(|l| l.trim().strip_prefix("@@ ")) {
         let mut w = line.split_whitespace();

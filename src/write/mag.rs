@@ -7,7 +7,6 @@
 //! hints are read in full).
 use crate::tool;
 use std::path::Path;
-use std::time::Duration;
 
 /// Write `<dir>/<top>.mag` from `gds` (both absolute or relative to the current directory).
 pub fn from_gds(gds: &Path, top: &str, dir: &Path) -> anyhow::Result<()> {
@@ -30,10 +29,9 @@ pub fn from_gds(gds: &Path, top: &str, dir: &Path) -> anyhow::Result<()> {
         "magic",
         &["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), script.file_name().unwrap().to_str().unwrap()],
         &work,
-        Duration::from_secs(60),
     )?;
     let partial = work.join(format!("{top}.mag.partial.mag"));
-    if run.timed_out || !run.stdout.contains("GATELABS_SAVED") || !partial.exists() {
+    if !run.stdout.contains("GATELABS_SAVED") || !partial.exists() {
         let _ = std::fs::remove_dir_all(&work);
         anyhow::bail!("magic could not convert {} to .mag:\n{}", gds.display(), run.text());
     }

@@ -9,7 +9,6 @@ use gatelabs::charz::corner::Process;
 use gatelabs::signoff::{self, Edit, Rect};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 fn scratch(name: &str) -> PathBuf {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("adders").join(name);
@@ -27,7 +26,7 @@ fn reproduces_the_committed_sweep(cell: &str, point: SweepPoint) {
     let source = CellSource::parse(cell);
     let build = scratch(&format!("{}_{}", source.name(), point.name()));
     let prepared = cells::prepare(&source, &build).unwrap();
-    let r = run_point(&prepared, &buffer(), point, FIRST_STEP_S, &build.join("runs"));
+    let r = run_point(&prepared, &buffer(), point, FIRST_STEP_S, &build.join("runs")).expect("every tool runs");
     let csv = Path::new("docs/m2/sweep.csv");
     let rows = read_csv(&std::fs::read_to_string(csv).unwrap(), csv).unwrap();
     let corner = &point.corner;
@@ -99,14 +98,14 @@ fn contact_removed_fails(cell: &str, contact: Rect, output: &str) {
     let source = CellSource::parse(&format!("cells/{cell}"));
     let point = SweepPoint::reference();
     let intact = cells::prepare(&source, &build).unwrap();
-    let r = run_point(&intact, &buffer(), point, FIRST_STEP_S, &build.join("runs"));
+    let r = run_point(&intact, &buffer(), point, FIRST_STEP_S, &build.join("runs")).expect("every tool runs");
     assert_eq!(r.status, Status::Ok, "{:?}", r.status);
 
     let gds = build.join(format!("cells/{cell}/{cell}.gds"));
     let damaged_build = build.join("damaged");
     let damaged = damaged_build.join(format!("{cell}.gds"));
     let contact = Edit::Remove { layer: Layer::Licon1.drawing(), rect: contact };
-    let count = signoff::edit_gds(&gds, &format!("gatelabs__{cell}"), &[contact], &damaged, Duration::from_secs(120)).unwrap();
+    let count = signoff::edit_gds(&gds, &format!("gatelabs__{cell}"), &[contact], &damaged).unwrap();
     assert_eq!(count.removed, 1);
     let logic = CellLogic {
         inputs: intact.inputs.clone(),
@@ -115,7 +114,7 @@ fn contact_removed_fails(cell: &str, contact: Rect, output: &str) {
         area_um2: intact.area_um2,
     };
     let broken = cells::from_gds(&source, &damaged, logic, &damaged_build).unwrap();
-    let r = run_point(&broken, &buffer(), point, FIRST_STEP_S, &damaged_build.join("runs"));
+    let r = run_point(&broken, &buffer(), point, FIRST_STEP_S, &damaged_build.join("runs")).expect("every tool runs");
     eprintln!("damaged {cell}: {:?}", r.status);
     match &r.status {
         Status::Fail(why) => assert!(why.contains(output), "{why}"),

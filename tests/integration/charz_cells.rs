@@ -14,7 +14,6 @@ use gatelabs::charz::{characterize, CellCharacterization, CharOptions};
 use gatelabs::tool;
 use std::path::PathBuf;
 use std::sync::OnceLock;
-use std::time::Duration;
 
 struct Fixture {
     dir: PathBuf,
@@ -32,7 +31,7 @@ fn fixture() -> &'static Fixture {
             &[support::inv_1(), support::nand2_1(), support::mux2i_1()],
             &[Corner::typical()],
         );
-        let outcomes = characterize_all(&jobs, &options);
+        let outcomes = characterize_all(&jobs, &options).expect("every tool runs");
         println!("{}", totals(&outcomes));
         let library = write_libraries(&dir.join("lib"), &outcomes)
             .unwrap()
@@ -114,7 +113,6 @@ fn opensta_and_openroad_read_the_library_and_time_a_netlist() {
         "sta",
         &["-no_splash", "-exit", "time.tcl"],
         dir,
-        Duration::from_secs(60),
     )
     .unwrap();
     let text = run.text();

@@ -3,7 +3,6 @@
 use gatelabs::charz::{CellSpec, OutputSpec, SupplyPins};
 use gatelabs::tool;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 pub fn kit_spice() -> PathBuf {
     tool::sky130a().join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -72,10 +71,8 @@ pub fn read_with(program: &str, library: &Path, library_name: &str, dir: &Path) 
         program,
         &["-no_splash", "-exit", script.to_str().unwrap()],
         dir,
-        Duration::from_secs(120),
     )
     .unwrap();
-    assert!(!run.timed_out, "{program} timed out");
     run.text()
 }
 

@@ -5,9 +5,7 @@ use gatelabs::build::CellSources;
 use gatelabs::signoff::{self, Edit, Rect};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
-const LIMIT: Duration = Duration::from_secs(180);
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -73,7 +71,7 @@ fn openroad_reads(lef: &Path, macro_name: &str, dir: &Path) -> (bool, String) {
         ),
     )
     .unwrap();
-    let run = gatelabs::tool::run("openroad", &["-no_splash", "-exit", script.to_str().unwrap()], dir, Duration::from_secs(60)).unwrap();
+    let run = gatelabs::tool::run("openroad", &["-no_splash", "-exit", script.to_str().unwrap()], dir).unwrap();
     let text = run.text();
     let ok = text.contains("GATELABS_MACRO 1840 2720 8") && !text.contains("[ERROR");
     (ok, text)
@@ -107,10 +105,10 @@ fn a_spacing_cut_fails_both_drc_decks() {
     let damaged = gds.with_file_name("damaged.gds");
     // A met1 strip 0.07 um above the VGND rail (m1.2 needs 0.14 um).
     let sliver = Edit::Add { layer: Layer::Met1.drawing(), rect: Rect::new(0.60, 0.31, 1.20, 0.50) };
-    signoff::edit_gds(&gds, "gatelabs__tg_1", &[sliver], &damaged, LIMIT).unwrap();
-    let placed = signoff::tap_wrap(&damaged, "gatelabs__tg_1", &gds.with_file_name("wrapped.gds"), LIMIT).unwrap();
-    let magic = signoff::magic_drc(&placed.gds, &placed.top, &gds.with_file_name("magic"), LIMIT).unwrap();
-    let klayout = signoff::klayout_drc(&placed.gds, &placed.top, &gds.with_file_name("klayout"), LIMIT).unwrap();
+    signoff::edit_gds(&gds, "gatelabs__tg_1", &[sliver], &damaged).unwrap();
+    let placed = signoff::tap_wrap(&damaged, "gatelabs__tg_1", &gds.with_file_name("wrapped.gds")).unwrap();
+    let magic = signoff::magic_drc(&placed.gds, &placed.top, &gds.with_file_name("magic")).unwrap();
+    let klayout = signoff::klayout_drc(&placed.gds, &placed.top, &gds.with_file_name("klayout")).unwrap();
     assert!(magic.total > 0 && klayout.total > 0, "magic {} klayout {}", magic.summary(), klayout.summary());
     assert!(klayout.count("m1.2") > 0, "{}", klayout.summary());
 }
@@ -121,10 +119,10 @@ fn removing_the_only_contact_of_a_node_fails_lvs() {
     let damaged = gds.with_file_name("damaged.gds");
     // The single licon of the nfet's Y diffusion (column x = 0.76 um).
     let contact = Edit::Remove { layer: Layer::Licon1.drawing(), rect: Rect::new(0.66, 0.30, 0.86, 0.54) };
-    let count = signoff::edit_gds(&gds, "gatelabs__tg_1", &[contact], &damaged, LIMIT).unwrap();
+    let count = signoff::edit_gds(&gds, "gatelabs__tg_1", &[contact], &damaged).unwrap();
     assert_eq!(count.removed, 1);
-    let ext = signoff::extract(&damaged, "gatelabs__tg_1", &gds.with_file_name("extract"), LIMIT).unwrap();
-    let lvs = signoff::lvs(&ext.lvs_spice, &cdl, "gatelabs__tg_1", &gds.with_file_name("lvs"), LIMIT).unwrap();
+    let ext = signoff::extract(&damaged, "gatelabs__tg_1", &gds.with_file_name("extract")).unwrap();
+    let lvs = signoff::lvs(&ext.lvs_spice, &cdl, "gatelabs__tg_1", &gds.with_file_name("lvs")).unwrap();
     assert!(!lvs.matched, "{}", lvs.summary());
 }
 

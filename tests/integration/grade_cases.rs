@@ -47,7 +47,7 @@ fn every_case_grades_as_its_manifest_says() {
         }
         graders.push((lab.clone(), support::grader(&lab, &dir.join("out"))));
     }
-    let grades: Vec<_> = jobs.par_iter().map(|(g, _, path)| graders[*g].1.grade(path)).collect();
+    let grades: Vec<_> = jobs.par_iter().map(|(g, _, path)| graders[*g].1.grade(path).expect("every tool runs")).collect();
     let mut failures = Vec::new();
     for ((g, case, _), grade) in jobs.iter().zip(&grades) {
         println!("{}", report::table(grade));

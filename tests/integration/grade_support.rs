@@ -1,7 +1,7 @@
 //! Shared helpers of the grader tests: the case manifests in `tests/cases/<lab>/cases.toml`,
 //! staging each case as a submission folder named after it, and scratch folders.
 use gatelabs::build::CellSources;
-use gatelabs::grade::{lab, Grader, TOOL_LIMIT};
+use gatelabs::grade::{lab, Grader};
 use gatelabs::signoff::{edit_gds, Edit, Rect};
 use gatelabs::tech::GdsLayer;
 use serde::Deserialize;
@@ -20,7 +20,7 @@ pub fn scratch(name: &str) -> PathBuf {
 }
 
 pub fn grader(lab: &str, out: &Path) -> Grader {
-    Grader::new(&lab::default_labs_dir(), lab, out, TOOL_LIMIT).expect("lab loads and its model runs")
+    Grader::new(&lab::default_labs_dir(), lab, out).expect("lab loads and its model runs")
 }
 
 #[derive(Debug, Deserialize)]
@@ -134,7 +134,7 @@ pub fn stage(lab: &str, case: &Case, reference: &Path, dir: &Path) -> PathBuf {
         }
         (None, Some("edit")) => {
             let edits: Vec<Edit> = case.edits.iter().map(edit).collect();
-            let count = edit_gds(reference, &cell, &edits, &target.join(format!("{cell}.gds")), TOOL_LIMIT).unwrap();
+            let count = edit_gds(reference, &cell, &edits, &target.join(format!("{cell}.gds"))).unwrap();
             let removals = case.edits.iter().filter(|e| e.op == "remove").count();
             assert!(removals == 0 || count.removed > 0, "case {}: the remove edits hit no shape", case.name);
         }
@@ -168,7 +168,7 @@ fn save_as_mag(gds: &Path, cell: &str, mask_hints: bool, mag: &Path) {
     .unwrap();
     let rc = gatelabs::tool::magicrc();
     let args = ["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), script.to_str().unwrap()];
-    let run = gatelabs::tool::run("magic", &args, dir, TOOL_LIMIT).unwrap();
+    let run = gatelabs::tool::run("magic", &args, dir).unwrap();
     std::fs::remove_file(&script).unwrap();
     assert!(mag.is_file(), "magic wrote no {}:\n{}", mag.display(), run.text());
 }
@@ -176,7 +176,7 @@ fn save_as_mag(gds: &Path, cell: &str, mask_hints: bool, mag: &Path) {
 /// Kit cell `kit_cell`, flattened, under the name `cell` in `gds` (made at test time from
 /// the kit, never committed): a correct circuit of another topology than ours.
 fn kit_renamed(kit_cell: &str, cell: &str, gds: &Path) {
-    gatelabs::signoff::kit::copy_cell(kit_cell, gds, TOOL_LIMIT).unwrap();
+    gatelabs::signoff::kit::copy_cell(kit_cell, gds).unwrap();
     let mut library = gds21::GdsLibrary::load(gds).unwrap();
     for s in library.structs.iter_mut().filter(|s| s.name == kit_cell) {
         s.name = cell.to_string();

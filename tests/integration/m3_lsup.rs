@@ -7,10 +7,8 @@ use gatelabs::crossing;
 use gatelabs::signoff::{self, Edit, Rect};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 use crate::views_support;
 
-const LIMIT: Duration = Duration::from_secs(180);
 const TOP: &str = "gatelabs__lsup_1";
 
 fn root() -> PathBuf {
@@ -45,9 +43,9 @@ fn lsup_1_signs_off_in_every_placement_with_vddl_its_own_net() {
     let merged = gds.with_file_name("vddl_as_vpwr.spice");
     let text = std::fs::read_to_string(&cdl).unwrap().replace("A VDDL VDDL", "A VPWR VPWR");
     std::fs::write(&merged, text).unwrap();
-    let ext = signoff::extract(&gds, TOP, &gds.with_file_name("extract_merged"), LIMIT).unwrap();
+    let ext = signoff::extract(&gds, TOP, &gds.with_file_name("extract_merged")).unwrap();
     assert!(ext.pins.iter().any(|p| p == "VDDL"), "{:?}", ext.pins);
-    let lvs = signoff::lvs(&ext.lvs_spice, &merged, TOP, &gds.with_file_name("lvs_merged"), LIMIT).unwrap();
+    let lvs = signoff::lvs(&ext.lvs_spice, &merged, TOP, &gds.with_file_name("lvs_merged")).unwrap();
     assert!(!lvs.matched, "{}", lvs.summary());
 }
 
@@ -58,12 +56,12 @@ fn a_fault_only_kit_rows_meet_fails_the_kit_row_placement() {
     // Poly just below the cell's bottom edge: nothing of the cell or the tap cells is
     // there, but the flipped kit row below has its nfets' diffusion and gates there.
     let poly = Edit::Add { layer: Layer::Poly.drawing(), rect: Rect::new(0.50, -0.30, 6.80, -0.15) };
-    signoff::edit_gds(&gds, TOP, &[poly], &damaged, LIMIT).unwrap();
-    let taps = signoff::tap_wrap(&damaged, TOP, &gds.with_file_name("taps.gds"), LIMIT).unwrap();
-    let klayout_taps = signoff::klayout_drc(&taps.gds, &taps.top, &gds.with_file_name("klayout_taps"), LIMIT).unwrap();
-    let rows = signoff::beside_kit_rows(&damaged, TOP, &gds.with_file_name("rows.gds"), LIMIT).unwrap();
-    let magic = signoff::magic_drc(&rows.gds, &rows.top, &gds.with_file_name("magic_rows"), LIMIT).unwrap();
-    let klayout = signoff::klayout_drc(&rows.gds, &rows.top, &gds.with_file_name("klayout_rows"), LIMIT).unwrap();
+    signoff::edit_gds(&gds, TOP, &[poly], &damaged).unwrap();
+    let taps = signoff::tap_wrap(&damaged, TOP, &gds.with_file_name("taps.gds")).unwrap();
+    let klayout_taps = signoff::klayout_drc(&taps.gds, &taps.top, &gds.with_file_name("klayout_taps")).unwrap();
+    let rows = signoff::beside_kit_rows(&damaged, TOP, &gds.with_file_name("rows.gds")).unwrap();
+    let magic = signoff::magic_drc(&rows.gds, &rows.top, &gds.with_file_name("magic_rows")).unwrap();
+    let klayout = signoff::klayout_drc(&rows.gds, &rows.top, &gds.with_file_name("klayout_rows")).unwrap();
     assert!(klayout_taps.is_clean(), "between taps the stray poly meets nothing: {}", klayout_taps.summary());
     assert!(magic.total > 0 && klayout.total > 0, "magic {} klayout {}", magic.summary(), klayout.summary());
 }

@@ -6,7 +6,6 @@ use gatelabs::charz::session;
 use gatelabs::tool;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
-use std::time::Duration;
 
 /// `name` under Cargo's scratch folder for tests and benches (target/tmp).
 pub fn tmp(name: &str) -> PathBuf {
@@ -62,7 +61,7 @@ pub fn probe(models: &str, corner: &Corner, dir: &str) -> (BTreeMap<String, f64>
 pub fn probe_with(models: &str, corner: &Corner, device_args: &str, dir: &str) -> (BTreeMap<String, f64>, f64) {
     let dir = tmp(dir);
     let (stdout, timing) =
-        session::run(&probe_deck(models, corner, device_args), &dir, Duration::from_secs(120), 1).unwrap();
+        session::run(&probe_deck(models, corner, device_args), &dir, 1).unwrap();
     let values: BTreeMap<String, f64> = stdout
         .lines()
         .filter_map(|l| {

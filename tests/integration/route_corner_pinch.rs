@@ -7,9 +7,7 @@
 use gatelabs::build::CellSources;
 use gatelabs::signoff::{self, klayout_drc, magic_drc, tap_wrap};
 use std::path::Path;
-use std::time::Duration;
 
-const LIMIT: Duration = Duration::from_secs(120);
 
 #[test]
 fn fa16_1_in_the_pinching_order_routes_legally_or_fails() {
@@ -35,11 +33,10 @@ fn fa16_1_in_the_pinching_order_routes_legally_or_fails() {
         &dir.join("fa16_1.gds"),
         "gatelabs__fa16_1",
         &dir.join("tap.gds"),
-        LIMIT,
     )
     .unwrap();
-    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic"), LIMIT).unwrap();
-    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout"), LIMIT).unwrap();
+    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic")).unwrap();
+    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout")).unwrap();
     assert!(magic.is_clean(), "magic:\n{}", magic.summary());
     assert!(klayout.is_clean(), "klayout:\n{}", klayout.summary());
 }

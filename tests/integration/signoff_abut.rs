@@ -6,9 +6,7 @@ use gatelabs::layout::Layout;
 use gatelabs::signoff::{self, check_abutment, edit_gds, AbutCell, Edit, Rect};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
-const LIMIT: Duration = Duration::from_secs(600);
 const DAMAGED: &str = "mux2i_1";
 /// Beside the damaged cell, the damaged run keeps these two: enough to show the fault is
 /// caught against the kit and against our own cells while other cells stay clean; the clean
@@ -51,7 +49,7 @@ fn built_cells(dir: &Path, keep: &str) -> (Vec<AbutCell>, Option<Layout>) {
 fn every_cell_abuts_the_others_and_every_kit_edge_profile() {
     let dir = signoff::build_dir("test").join("abut_clean");
     let (cells, _) = built_cells(&dir.join("cells"), "");
-    let report = check_abutment(&cells, &dir, LIMIT).unwrap();
+    let report = check_abutment(&cells, &dir).unwrap();
     println!("{}", report.summary());
     let s = &report.screen;
     assert!(s.kit_cells > 400, "the kit GDS holds {} framed cells", s.kit_cells);
@@ -89,11 +87,11 @@ fn an_npc_band_back_on_its_gate_contacts_is_caught() {
     ];
     let index = cells.iter().position(|c| c.top == layout.name).unwrap();
     let damaged = dir.join(format!("{DAMAGED}_old_npc.gds"));
-    let count = edit_gds(&cells[index].gds, &layout.name, &edits, &damaged, LIMIT).unwrap();
+    let count = edit_gds(&cells[index].gds, &layout.name, &edits, &damaged).unwrap();
     assert!(count.removed >= 1 && count.added == 1, "{count:?}");
     cells[index].gds = damaged;
 
-    let report = check_abutment(&cells, &dir, LIMIT).unwrap();
+    let report = check_abutment(&cells, &dir).unwrap();
     println!("{}", report.summary());
     assert!(!report.passed());
     let stats = &report.screen.per_cell[&layout.name];
@@ -118,9 +116,9 @@ fn an_lvtn_shape_at_a_side_edge_fails_the_screen() {
     let index = cells.iter().position(|c| c.top == layout.name).unwrap();
     let damaged = dir.join(format!("{DAMAGED}_lvtn.gds"));
     let edit = Edit::Add { layer: Layer::Lvtn.drawing(), rect: Rect::new(0.05, 0.30, 0.50, 0.70) };
-    edit_gds(&cells[index].gds, &layout.name, &[edit], &damaged, LIMIT).unwrap();
+    edit_gds(&cells[index].gds, &layout.name, &[edit], &damaged).unwrap();
     cells[index].gds = damaged;
-    let screen = gatelabs::signoff::abut::screen(&cells, &dir, LIMIT).unwrap();
+    let screen = gatelabs::signoff::abut::screen(&cells, &dir).unwrap();
     let stats = &screen.per_cell[&layout.name];
     assert!(stats.own_failing > 0, "{stats:?}");
     assert_eq!(stats.kit_failing, 0, "the kit draws no lvtn: {stats:?}");

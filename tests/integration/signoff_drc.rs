@@ -5,10 +5,8 @@ use gatelabs::signoff::{
 };
 use gatelabs::tech::GdsLayer;
 use std::path::PathBuf;
-use std::time::Duration;
 
 const INV: &str = "sky130_fd_sc_hd__inv_1";
-const LIMIT: Duration = Duration::from_secs(120);
 const MET1: GdsLayer = GdsLayer {
     layer: 68,
     datatype: 20,
@@ -25,21 +23,21 @@ fn test_dir(name: &str) -> PathBuf {
 /// The kit inv_1 copied out alone into a test GDS.
 fn inv_gds(dir: &std::path::Path) -> PathBuf {
     let gds = dir.join("inv_1.gds");
-    kit::copy_cell(INV, &gds, LIMIT).expect("copy kit inv_1");
+    kit::copy_cell(INV, &gds).expect("copy kit inv_1");
     gds
 }
 
 #[test]
 fn tap_inv_tap_is_clean_in_both_decks() {
     let dir = test_dir("drc_tap");
-    let placed = tap_wrap(&inv_gds(&dir), INV, &dir.join("tap.gds"), LIMIT).unwrap();
+    let placed = tap_wrap(&inv_gds(&dir), INV, &dir.join("tap.gds")).unwrap();
     assert_eq!(
         (placed.cell_width_um, placed.cell_height_um, placed.kit_rows),
         (1.38, 2.72, 1)
     );
-    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic"), LIMIT).unwrap();
+    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic")).unwrap();
     assert!(magic.is_clean(), "magic:\n{}", magic.summary());
-    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout"), LIMIT).unwrap();
+    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout")).unwrap();
     assert!(klayout.is_clean(), "klayout:\n{}", klayout.summary());
     println!(
         "tap wrap {:.2} s, magic {:.2} s {:?}, klayout {:.2} s",
@@ -51,7 +49,7 @@ fn tap_inv_tap_is_clean_in_both_decks() {
 fn a_lone_cell_misses_its_taps_in_magic() {
     // Proves the Magic runner really checks drc(full): the tap rules only exist there.
     let dir = test_dir("drc_lone");
-    let magic = magic_drc(&inv_gds(&dir), INV, &dir.join("magic"), LIMIT).unwrap();
+    let magic = magic_drc(&inv_gds(&dir), INV, &dir.join("magic")).unwrap();
     assert!(
         magic.count("nwell.4") > 0 && magic.count("LU.2") > 0,
         "{}",
@@ -66,10 +64,10 @@ fn a_lone_cell_misses_its_taps_in_magic() {
 #[test]
 fn abutment_array_is_clean_in_both_decks() {
     let dir = test_dir("drc_array");
-    let placed = abutment_array(&inv_gds(&dir), INV, &dir.join("array.gds"), LIMIT).unwrap();
-    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic"), LIMIT).unwrap();
+    let placed = abutment_array(&inv_gds(&dir), INV, &dir.join("array.gds")).unwrap();
+    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic")).unwrap();
     assert!(magic.is_clean(), "magic:\n{}", magic.summary());
-    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout"), LIMIT).unwrap();
+    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout")).unwrap();
     assert!(klayout.is_clean(), "klayout:\n{}", klayout.summary());
     render_png(&placed.gds, &placed.top, &[], &dir.join("array.png"), 1200).unwrap();
 }
@@ -90,18 +88,18 @@ fn slivers_below_spacing_fail_both_decks() {
             rect: Rect::new(1.12, 1.00, 1.30, 1.60),
         },
     ];
-    let count = edit_gds(&inv_gds(&dir), INV, &edits, &damaged, LIMIT).unwrap();
+    let count = edit_gds(&inv_gds(&dir), INV, &edits, &damaged).unwrap();
     assert_eq!(count.added, 2);
-    let placed = tap_wrap(&damaged, INV, &dir.join("tap.gds"), LIMIT).unwrap();
+    let placed = tap_wrap(&damaged, INV, &dir.join("tap.gds")).unwrap();
 
-    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic"), LIMIT).unwrap();
+    let magic = magic_drc(&placed.gds, &placed.top, &dir.join("magic")).unwrap();
     println!("magic:\n{}", magic.summary());
     assert!(
         magic.count("met1.2") > 0 && magic.count("li.3") > 0,
         "magic:\n{}",
         magic.summary()
     );
-    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout"), LIMIT).unwrap();
+    let klayout = klayout_drc(&placed.gds, &placed.top, &dir.join("klayout")).unwrap();
     println!("klayout:\n{}", klayout.summary());
     assert!(
         klayout.count("m1.2") > 0 && klayout.count("li.3") > 0,
@@ -134,11 +132,11 @@ fn slivers_below_spacing_fail_both_decks() {
 #[test]
 fn a_batch_of_layouts_keeps_each_ones_violations() {
     let dir = test_dir("drc_batch");
-    let clean = tap_wrap(&inv_gds(&dir), INV, &dir.join("clean.gds"), LIMIT).unwrap();
+    let clean = tap_wrap(&inv_gds(&dir), INV, &dir.join("clean.gds")).unwrap();
     let damaged_gds = dir.join("inv_1_sliver.gds");
     let sliver = Edit::Add { layer: MET1, rect: Rect::new(0.30, 0.34, 0.90, 0.60) };
-    edit_gds(&inv_gds(&dir), INV, &[sliver], &damaged_gds, LIMIT).unwrap();
-    let damaged = tap_wrap(&damaged_gds, INV, &dir.join("damaged.gds"), LIMIT).unwrap();
+    edit_gds(&inv_gds(&dir), INV, &[sliver], &damaged_gds).unwrap();
+    let damaged = tap_wrap(&damaged_gds, INV, &dir.join("damaged.gds")).unwrap();
     for (order, layouts) in [("clean first", [&clean, &damaged]), ("damaged first", [&damaged, &clean])] {
         let out: Vec<_> = (0..2).map(|i| dir.join(format!("{order}_{i}").replace(' ', "_"))).collect();
         let jobs: Vec<_> = layouts
@@ -146,7 +144,7 @@ fn a_batch_of_layouts_keeps_each_ones_violations() {
             .zip(&out)
             .map(|(p, o)| signoff::DrcJob { gds: &p.gds, top: &p.top, out_dir: o })
             .collect();
-        let reports = klayout_drc_batch(&jobs, LIMIT).unwrap();
+        let reports = klayout_drc_batch(&jobs).unwrap();
         for (placed, report) in layouts.iter().zip(&reports) {
             let is_damaged = std::ptr::eq(*placed, &damaged);
             assert_eq!(report.count("m1.2") > 0, is_damaged, "{order}:\n{}", report.summary());
@@ -159,19 +157,19 @@ fn a_batch_of_layouts_keeps_each_ones_violations() {
 fn bad_inputs_are_clear_errors() {
     let dir = test_dir("drc_bad_input");
     let gds = inv_gds(&dir);
-    let wrong = magic_drc(&gds, "gatelabs__nope", &dir, LIMIT)
+    let wrong = magic_drc(&gds, "gatelabs__nope", &dir)
         .unwrap_err()
         .to_string();
     assert!(
         wrong.contains("gatelabs__nope") && wrong.contains(INV),
         "{wrong}"
     );
-    let missing = klayout_drc(&dir.join("missing.gds"), INV, &dir, LIMIT)
+    let missing = klayout_drc(&dir.join("missing.gds"), INV, &dir)
         .unwrap_err()
         .to_string();
     assert!(missing.contains("does not exist"), "{missing}");
     std::fs::write(dir.join("garbage.gds"), b"not a gds").unwrap();
-    let garbage = tap_wrap(&dir.join("garbage.gds"), INV, &dir.join("t.gds"), LIMIT)
+    let garbage = tap_wrap(&dir.join("garbage.gds"), INV, &dir.join("t.gds"))
         .unwrap_err()
         .to_string();
     assert!(garbage.contains("cannot read GDS"), "{garbage}");

@@ -4,10 +4,8 @@
 use gatelabs::signoff::{self, edit_gds, extract, kit, lvs, Edit, Rect};
 use gatelabs::tech::GdsLayer;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 const INV: &str = "sky130_fd_sc_hd__inv_1";
-const LIMIT: Duration = Duration::from_secs(120);
 const LICON: GdsLayer = GdsLayer {
     layer: 66,
     datatype: 44,
@@ -19,7 +17,7 @@ fn test_dir(name: &str) -> PathBuf {
 
 fn inv_gds(dir: &Path) -> PathBuf {
     let gds = dir.join("inv_1.gds");
-    kit::copy_cell(INV, &gds, LIMIT).expect("copy kit inv_1");
+    kit::copy_cell(INV, &gds).expect("copy kit inv_1");
     gds
 }
 
@@ -33,7 +31,7 @@ fn reference(dir: &Path, text: &str) -> PathBuf {
 #[test]
 fn extracted_inv_matches_the_kit_netlist() {
     let dir = test_dir("lvs_match");
-    let ext = extract(&inv_gds(&dir), INV, &dir.join("ext"), LIMIT).unwrap();
+    let ext = extract(&inv_gds(&dir), INV, &dir.join("ext")).unwrap();
     let mut pins = ext.pins.clone();
     pins.sort();
     assert_eq!(pins, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
@@ -56,7 +54,6 @@ fn extracted_inv_matches_the_kit_netlist() {
         &reference(&dir, &kit::subckt(INV).unwrap()),
         INV,
         &dir.join("lvs"),
-        LIMIT,
     )
     .unwrap();
     assert!(report.matched, "{}", report.summary());
@@ -75,15 +72,14 @@ fn removing_the_nmos_drain_contacts_fails_lvs() {
         layer: LICON,
         rect: Rect::new(0.80, 0.30, 0.97, 0.83),
     }];
-    let count = edit_gds(&inv_gds(&dir), INV, &edits, &damaged, LIMIT).unwrap();
+    let count = edit_gds(&inv_gds(&dir), INV, &edits, &damaged).unwrap();
     assert_eq!(count.removed, 2);
-    let ext = extract(&damaged, INV, &dir.join("ext"), LIMIT).unwrap();
+    let ext = extract(&damaged, INV, &dir.join("ext")).unwrap();
     let report = lvs(
         &ext.lvs_spice,
         &reference(&dir, &kit::subckt(INV).unwrap()),
         INV,
         &dir.join("lvs"),
-        LIMIT,
     )
     .unwrap();
     println!("{}", report.summary());
@@ -98,7 +94,7 @@ fn removing_the_nmos_drain_contacts_fails_lvs() {
 #[test]
 fn a_reference_with_swapped_pins_fails_lvs() {
     let dir = test_dir("lvs_swapped");
-    let ext = extract(&inv_gds(&dir), INV, &dir.join("ext"), LIMIT).unwrap();
+    let ext = extract(&inv_gds(&dir), INV, &dir.join("ext")).unwrap();
     // Swap A and Y on the devices; the header keeps both names, so only pin matching can catch it.
     let swapped: String = kit::subckt(INV)
         .unwrap()
@@ -122,7 +118,6 @@ fn a_reference_with_swapped_pins_fails_lvs() {
         &reference(&dir, &swapped),
         INV,
         &dir.join("lvs"),
-        LIMIT,
     )
     .unwrap();
     println!("{}", report.summary());
@@ -137,16 +132,16 @@ fn a_reference_with_swapped_pins_fails_lvs() {
 #[test]
 fn bad_inputs_are_clear_errors() {
     let dir = test_dir("lvs_bad_input");
-    let wrong = extract(&inv_gds(&dir), "gatelabs__tg_1", &dir, LIMIT)
+    let wrong = extract(&inv_gds(&dir), "gatelabs__tg_1", &dir)
         .unwrap_err()
         .to_string();
     assert!(wrong.contains("gatelabs__tg_1"), "{wrong}");
     let netlist = reference(&dir, &kit::subckt(INV).unwrap());
-    let no_cell = lvs(&netlist, &netlist, "gatelabs__tg_1", &dir, LIMIT)
+    let no_cell = lvs(&netlist, &netlist, "gatelabs__tg_1", &dir)
         .unwrap_err()
         .to_string();
     assert!(no_cell.contains(".subckt gatelabs__tg_1"), "{no_cell}");
-    let missing = lvs(&dir.join("none.spice"), &netlist, INV, &dir, LIMIT)
+    let missing = lvs(&dir.join("none.spice"), &netlist, INV, &dir)
         .unwrap_err()
         .to_string();
     assert!(missing.contains("does not exist"), "{missing}");

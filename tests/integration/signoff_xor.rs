@@ -1,17 +1,15 @@
 //! Slow tool test of the XOR uniqueness check: `cargo test --release --test integration signoff_xor::`.
 use gatelabs::signoff::{self, edit_gds, kit, xor_against_kit, Edit, Rect};
 use gatelabs::tech::GdsLayer;
-use std::time::Duration;
 
 const INV: &str = "sky130_fd_sc_hd__inv_1";
-const LIMIT: Duration = Duration::from_secs(60);
 
 #[test]
 fn a_kit_copy_equals_its_kit_cell_and_a_changed_one_does_not() {
     let dir = signoff::build_dir("test").join("xor");
     let gds = dir.join("inv_1.gds");
-    kit::copy_cell(INV, &gds, LIMIT).unwrap();
-    let same = xor_against_kit(&gds, INV, LIMIT).unwrap();
+    kit::copy_cell(INV, &gds).unwrap();
+    let same = xor_against_kit(&gds, INV).unwrap();
     assert_eq!(same.equal_kit_cell(), Some(INV));
     assert!(
         same.candidates > 1,
@@ -32,10 +30,9 @@ fn a_kit_copy_equals_its_kit_cell_and_a_changed_one_does_not() {
             rect: Rect::new(0.3, 0.5, 0.5, 1.0),
         }],
         &changed,
-        LIMIT,
     )
     .unwrap();
-    let report = xor_against_kit(&changed, INV, LIMIT).unwrap();
+    let report = xor_against_kit(&changed, INV).unwrap();
     let closest = report.closest.as_ref().unwrap();
     assert_eq!(report.equal_kit_cell(), None);
     assert_eq!(closest.kit_cell, INV);

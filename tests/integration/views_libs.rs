@@ -25,7 +25,7 @@ use gatelabs::views::cell_libs;
 use gatelabs::views::passgate;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
-use std::time::{Duration, Instant};
+use std::time::Instant;
 use crate::views_support;
 use crate::liberty_support;
 use views_support::{covered_cells, library_cells, merged_lib_dir, root};
@@ -283,7 +283,8 @@ fn interpolation_check_passes_on_a_fresh_library_and_fails_on_a_halved_delay() {
     let outcomes = characterize_all(
         &all_jobs(std::slice::from_ref(&spec), &[Corner::typical()]),
         &options,
-    );
+    )
+    .expect("every tool runs");
     let library = write_libraries(&dir.join("lib"), &outcomes)
         .unwrap()
         .remove(0);
@@ -307,10 +308,8 @@ fn run_tool(program: &str, script: &str, dir: &Path) -> String {
         program,
         &["-no_splash", "-exit", path.to_str().unwrap()],
         dir,
-        Duration::from_secs(120),
     )
     .unwrap();
-    assert!(!run.timed_out, "{program} timed out");
     run.text()
 }
 

@@ -12,9 +12,7 @@ use gatelabs::build::CellSources;
 use gatelabs::grade::flat_gds::{Box2, GdsFile};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
-const LIMIT: Duration = Duration::from_secs(300);
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -48,7 +46,7 @@ fn magic_writes_back(folders: &[(String, PathBuf)], dir: &Path) {
     let path = dir.join("write_back.tcl");
     std::fs::write(&path, script).unwrap();
     let rc = gatelabs::tool::magicrc();
-    let run = gatelabs::tool::run("magic", &["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), path.to_str().unwrap()], dir, LIMIT).unwrap();
+    let run = gatelabs::tool::run("magic", &["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap(), path.to_str().unwrap()], dir).unwrap();
     for (short, _) in folders {
         assert!(run.stdout.contains(&format!("GATELABS_WROTE {short}")), "Magic wrote no GDS for {short}:\n{}", run.text());
     }

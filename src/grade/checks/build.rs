@@ -4,9 +4,9 @@
 use super::{BuiltLayout, Check, Context, Outcome};
 use crate::grade::flat_gds::GdsFile;
 use crate::grade::submission::Source;
-use crate::{build, tool, write};
+use crate::tool::{self, ToolError};
+use crate::{build, write};
 use std::path::{Path, PathBuf};
-use std::time::Duration;
 
 pub struct Build;
 
@@ -15,22 +15,27 @@ impl Check for Build {
         "build"
     }
 
-    fn run(&self, ctx: &mut Context) -> Outcome {
+    fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
         let warnings = ctx.submission.warnings.iter().map(|w| format!("warning: {w}"));
-        build(ctx).with_details(warnings.collect::<Vec<_>>())
+        Ok(build(ctx)?.with_details(warnings.collect::<Vec<_>>()))
     }
 }
 
-fn build(ctx: &mut Context) -> Outcome {
+fn build(ctx: &mut Context) -> Result<Outcome, ToolError> {
     let source = match &ctx.submission.source {
         Ok(source) => source.clone(),
-        Err(problem) => return Outcome::fail(problem.clone()),
+        Err(problem) => return Ok(Outcome::fail(problem.clone())),
     };
     let made = match &source {
-        Source::Symbolic { sym, route } => from_symbolic(sym, route, &ctx.work_dir, ctx.limit),
-        Source::Mag(mag) => mag_to_gds(mag, &ctx.lab.cell, &ctx.work_dir, ctx.limit),
+        Source::Symbolic { sym, route } => from_symbolic(sym, route, &ctx.work_dir),
+        Source::Mag(mag) => mag_to_gds(mag, &ctx.lab.cell, &ctx.work_dir)?,
         Source::Gds(gds) => std::path::absolute(gds).map_err(|e| format!("{}: {e}", gds.display())),
     };
+    Ok(check_built(ctx, &source, made))
+}
+
+/// The outcome of `build` once the source was turned into a GDS (or not).
+fn check_built(ctx: &mut Context, source: &Source, made: Result<PathBuf, String>) -> Outcome {
     let gds = match made {
         Ok(gds) => gds,
         Err(problem) => return Outcome::fail(problem),
@@ -61,18 +66,11 @@ fn build(ctx: &mut Context) -> Outcome {
     Outcome::pass(format!("{cell} {how} {shown}")).with_file(gds)
 }
 
-/// Builds the symbolic source and writes `<work>/<cell>.gds`. The builder runs on its own
-/// thread so a source that makes the router take too long is reported, not waited for.
-fn from_symbolic(sym: &Path, route: &Path, work: &Path, limit: Duration) -> Result<PathBuf, String> {
-    let (sender, receiver) = std::sync::mpsc::channel();
-    let (sym_owned, route_owned) = (sym.to_path_buf(), route.to_path_buf());
-    std::thread::spawn(move || {
-        let _ = sender.send(build::build(&sym_owned, &route_owned).map_err(|e| format!("{e:#}")));
-    });
-    let built = match receiver.recv_timeout(limit) {
-        Ok(result) => result?,
-        Err(_) => return Err(format!("building {} did not finish within {:.0} s", sym.display(), limit.as_secs_f64())),
-    };
+/// Builds the symbolic source and writes `<work>/<cell>.gds`. The builder's work is bounded
+/// by counts (the source's size limit, the routers' rip-up, negotiation and pass counts),
+/// so it is simply run.
+fn from_symbolic(sym: &Path, route: &Path, work: &Path) -> Result<PathBuf, String> {
+    let built = build::build(sym, route).map_err(|e| format!("{e:#}"))?;
     let gds = work.join(format!("{}.gds", built.layout.name));
     let bytes = write::gds::to_bytes(&built.layout).map_err(|e| format!("writing GDS: {e:#}"))?;
     write::write_atomic(&gds, &bytes).map_err(|e| format!("writing {}: {e:#}", gds.display()))?;
@@ -81,9 +79,28 @@ fn from_symbolic(sym: &Path, route: &Path, work: &Path, limit: Duration) -> Resu
 
 /// Has Magic read `mag` (subcells from its folder) and write it as cell `cell` to
 /// `<work>/<cell>.gds`. Magic names a cell after its file, so the top is renamed: a
-/// `.mag` is graded whatever its file name.
-fn mag_to_gds(mag: &Path, cell: &str, work: &Path, limit: Duration) -> Result<PathBuf, String> {
-    let mag = std::path::absolute(mag).map_err(|e| e.to_string())?;
+/// `.mag` is graded whatever its file name. The outer error stops the grading; the inner
+/// one is the submission's problem.
+fn mag_to_gds(mag: &Path, cell: &str, work: &Path) -> Result<Result<PathBuf, String>, ToolError> {
+    let mag = match std::path::absolute(mag) {
+        Ok(mag) => mag,
+        Err(e) => return Ok(Err(format!("{}: {e}", mag.display()))),
+    };
+    let (script, gds) = match mag_script(&mag, cell, work) {
+        Ok(made) => made,
+        Err(problem) => return Ok(Err(problem)),
+    };
+    let rc = tool::magicrc();
+    let args = ["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap_or_default(), script.to_str().unwrap_or_default()];
+    let work = script.parent().unwrap_or(work);
+    let log = tool::run("magic", &args, work)?.text();
+    let _ = std::fs::write(work.join("mag_to_gds.log"), &log);
+    Ok(read_mag_log(&mag, &log, &gds))
+}
+
+/// Writes the Magic script converting `mag` (absolute) into `<work>/<cell>.gds`; returns
+/// the script and the GDS it writes, both absolute.
+fn mag_script(mag: &Path, cell: &str, work: &Path) -> Result<(PathBuf, PathBuf), String> {
     let stem = mag.file_stem().unwrap_or_default().to_string_lossy().into_owned();
     let folder = mag.parent().unwrap_or(Path::new("/")).to_path_buf();
     std::fs::create_dir_all(work).map_err(|e| format!("{}: {e}", work.display()))?;
@@ -103,14 +120,12 @@ fn mag_to_gds(mag: &Path, cell: &str, work: &Path, limit: Duration) -> Result<Pa
         gds = gds.display()
     );
     std::fs::write(&script, text).map_err(|e| format!("{}: {e}", script.display()))?;
-    let rc = tool::magicrc();
-    let args = ["-dnull", "-noconsole", "-rcfile", rc.to_str().unwrap_or_default(), script.to_str().unwrap_or_default()];
-    let run = tool::run("magic", &args, &work, limit).map_err(|e| format!("{e:#}"))?;
-    let log = run.text();
-    let _ = std::fs::write(work.join("mag_to_gds.log"), &log);
-    if run.timed_out {
-        return Err(format!("Magic did not finish reading {} within {:.0} s", mag.display(), limit.as_secs_f64()));
-    }
+    Ok((script, gds))
+}
+
+/// What Magic's log says of converting `mag` to `gds`: the GDS, or the problem.
+fn read_mag_log(mag: &Path, log: &str, gds: &Path) -> Result<PathBuf, String> {
+    let folder = mag.parent().unwrap_or(Path::new("/"));
     if let Some(problem) = log.lines().find(|l| l.contains("format error") || l.starts_with("First line in file must be")) {
         return Err(format!("Magic could not read {}: {}", mag.display(), problem.trim()));
     }
@@ -129,5 +144,5 @@ fn mag_to_gds(mag: &Path, cell: &str, work: &Path, limit: Duration) -> Result<Pa
         let tail: Vec<&str> = log.lines().rev().take(8).collect::<Vec<_>>().into_iter().rev().collect();
         return Err(format!("Magic could not convert {}:\n{}", mag.display(), tail.join("\n")));
     }
-    Ok(gds)
+    Ok(gds.to_path_buf())
 }

@@ -3,8 +3,9 @@
 //! full swing at ss/tt/ff, -40/27/125 C and VDDL 1.0..1.8 V, so a pull-down too weak to
 //! overpower the cross-coupled loads fails here even where the two grading corners pass.
 //! Other labs have nothing to check and pass.
-use super::{Check, Context, Outcome};
+use super::{Check, Context, Outcome, Problem};
 use crate::crossing::{check_shifter, ShifterPins, Sweep};
+use crate::tool::ToolError;
 
 pub struct Contention;
 
@@ -16,17 +17,17 @@ impl Check for Contention {
         "contention"
     }
 
-    fn run(&self, ctx: &mut Context) -> Outcome {
+    fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
         let Some(extraction) = &ctx.extraction else {
-            return Outcome::blocked("extract");
+            return Ok(Outcome::blocked("extract"));
         };
         if ctx.lab.low_supply_volts.is_none() {
-            return Outcome::pass("not a level shifter: nothing to check");
+            return Ok(Outcome::pass("not a level shifter: nothing to check"));
         }
         let dir = ctx.work_dir.join("contention");
         let report = match check_shifter(&extraction.rc_spice, &ctx.lab.cell, &ShifterPins { down: ctx.lab.down_shifter, held_low: ctx.lab.high_inputs.clone(), ..ShifterPins::default() }, &Sweep::full(), &dir) {
             Ok(r) => r,
-            Err(e) => return Outcome::fail(format!("cannot run the flip sweep: {e:#}")),
+            Err(e) => return Ok(Outcome::fail(format!("cannot run the flip sweep: {:#}", e.into_problem()?))),
         };
         let table = dir.join("flip.md");
         let _ = std::fs::write(&table, report.table());
@@ -35,7 +36,7 @@ impl Check for Contention {
             _ => "no point flipped both ways".to_string(),
         };
         if report.passed() {
-            return Outcome::pass(format!("flips both ways with full swing at all {} points; {worst}", report.points.len())).with_file(table);
+            return Ok(Outcome::pass(format!("flips both ways with full swing at all {} points; {worst}", report.points.len())).with_file(table));
         }
         let failures = report.failures();
         let bad_points = report.points.iter().filter(|p| !p.problems().is_empty()).count();
@@ -45,8 +46,8 @@ impl Check for Contention {
         }
         details.push(worst);
         let good = report.points.len() - bad_points;
-        Outcome::scored(good as f64 / report.points.len() as f64, format!("{bad_points} of {} sweep points do not flip cleanly", report.points.len()))
+        Ok(Outcome::scored(good as f64 / report.points.len() as f64, format!("{bad_points} of {} sweep points do not flip cleanly", report.points.len()))
             .with_details(details)
-            .with_file(table)
+            .with_file(table))
     }
 }

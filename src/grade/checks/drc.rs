@@ -3,10 +3,10 @@
 //! on both sides of kit cells showing every kit edge profile (a multi-height cell also
 //! between single-height kit rows). Reports rule names,
 //! counts and first marker boxes; a failing context is drawn to a PNG with its markers.
-use super::{Check, Context, Outcome};
+use super::{Check, Context, Outcome, Problem};
 use crate::signoff::{self, DrcReport, Placement};
+use crate::tool::ToolError;
 use std::path::Path;
-use std::time::Duration;
 
 pub enum Drc {
     Magic,
@@ -16,12 +16,12 @@ pub enum Drc {
 impl Drc {
     /// The deck on every context. KLayout takes them all in one process (its start-up
     /// costs more than a small cell's check); Magic starts fast, so its runs go side by side.
-    fn decks(&self, contexts: &[(&str, &Placement)], work_dir: &Path, limit: Duration) -> Vec<signoff::Result<DrcReport>> {
+    fn decks(&self, contexts: &[(&str, &Placement)], work_dir: &Path) -> Vec<signoff::Result<DrcReport>> {
         let dirs: Vec<_> = contexts.iter().map(|(context, _)| work_dir.join(self.name()).join(context.replace(' ', "_"))).collect();
         match self {
             Drc::Magic => {
                 use rayon::prelude::*;
-                contexts.par_iter().zip(&dirs).map(|((_, placed), dir)| signoff::magic_drc(&placed.gds, &placed.top, dir, limit)).collect()
+                contexts.par_iter().zip(&dirs).map(|((_, placed), dir)| signoff::magic_drc(&placed.gds, &placed.top, dir)).collect()
             }
             Drc::Klayout => {
                 let jobs: Vec<_> = contexts
@@ -29,9 +29,13 @@ impl Drc {
                     .zip(&dirs)
                     .map(|((_, placed), dir)| signoff::DrcJob { gds: &placed.gds, top: &placed.top, out_dir: dir })
                     .collect();
-                match signoff::klayout_drc_batch(&jobs, limit) {
+                match signoff::klayout_drc_batch(&jobs) {
                     Ok(reports) => reports.into_iter().map(Ok).collect(),
-                    Err(e) => contexts.iter().map(|_| Err(signoff::SignoffError::tool("klayout", e.to_string()))).collect(),
+                    // One run for every context: its error stands for each of them.
+                    Err(e) => match e.infrastructure() {
+                        Some(hung) => contexts.iter().map(|_| Err(hung.clone().into())).collect(),
+                        None => contexts.iter().map(|_| Err(signoff::SignoffError::tool("klayout", e.to_string()))).collect(),
+                    },
                 }
             }
         }
@@ -46,10 +50,10 @@ impl Check for Drc {
         }
     }
 
-    fn run(&self, ctx: &mut Context) -> Outcome {
-        let placements = match ctx.placements() {
+    fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
+        let placements = match ctx.placements()? {
             Ok(p) => p,
-            Err(outcome) => return outcome,
+            Err(outcome) => return Ok(outcome),
         };
         let mut details = Vec::new();
         let mut pictures = Vec::new();
@@ -57,7 +61,7 @@ impl Check for Drc {
         let mut contexts = vec![("tap wrap", &placements.tap), ("abutment array", &placements.array)];
         contexts.extend(placements.kit_rows.as_ref().map(|p| ("kit rows", p)));
         let slug = |context: &str| context.replace(' ', "_");
-        let reports = self.decks(&contexts, &ctx.work_dir, ctx.limit);
+        let reports = self.decks(&contexts, &ctx.work_dir);
         let clean = if contexts.len() > 2 { "clean between kit taps, in the abutment array (with itself and beside kit cells) and between kit rows" } else { "clean between kit taps and in the abutment array (with itself and beside kit cells)" };
         for ((context, placed), result) in contexts.into_iter().zip(reports) {
             let slug = slug(context);
@@ -69,20 +73,20 @@ impl Check for Drc {
                     let png = ctx.work_dir.join(format!("{}_{slug}.png", self.name()));
                     match signoff::render_png(&placed.gds, &placed.top, &report.markers(), &png, 1200) {
                         Ok(()) => pictures.push(png),
-                        Err(e) => details.push(format!("{context}: no picture: {e}")),
+                        Err(e) => details.push(format!("{context}: no picture: {}", e.into_problem()?)),
                     }
                 }
-                Err(e) => problems.push(format!("{context}: the checker failed: {e}")),
+                Err(e) => problems.push(format!("{context}: the checker failed: {}", e.into_problem()?)),
             }
         }
         if problems.is_empty() {
-            return Outcome::pass(clean);
+            return Ok(Outcome::pass(clean));
         }
         let mut outcome = Outcome::fail(format!("violations: {}", problems.join("; "))).with_details(details);
         for png in pictures {
             outcome = outcome.with_file(png);
         }
-        outcome
+        Ok(outcome)
     }
 }
 

@@ -7,17 +7,18 @@
 use super::{Context, EdgeScreen};
 use crate::signoff::abut::{JunctionError, JunctionFailure};
 use crate::tech::{self, EdgeLayer, Layer, Template as Frame};
+use crate::tool::ToolError;
 
-/// (item name, holds or the problem), as `template` scores them.
-pub fn items(ctx: &Context, frame: &Frame) -> Vec<(&'static str, Result<(), String>)> {
-    let screened = match ctx.edge_screen() {
+/// (item name, holds or the problem), as `template` scores them; the error stops the grading.
+pub fn items(ctx: &Context, frame: &Frame) -> Result<Vec<(&'static str, Result<(), String>)>, ToolError> {
+    let screened = match ctx.edge_screen()? {
         Ok(screened) => screened,
-        Err(outcome) => return vec![("abutment", Err(outcome.reason))],
+        Err(outcome) => return Ok(vec![("abutment", Err(outcome.reason))]),
     };
-    [("L", "left edge"), ("R", "right edge")]
+    Ok([("L", "left edge"), ("R", "right edge")]
         .into_iter()
         .map(|(side, name)| (name, side_verdict(screened, frame, side)))
-        .collect()
+        .collect())
 }
 
 fn side_verdict(screened: &EdgeScreen, frame: &Frame, side: &str) -> Result<(), String> {

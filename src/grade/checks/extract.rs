@@ -1,8 +1,9 @@
 //! `extract`: Magic extraction into three netlists (devices only for LVS, with C, with R
 //! and C for simulation). Passes when the extracted subckt has every pin of the lab's
 //! reference netlist; reports the device and parasitic counts.
-use super::{Check, Context, Outcome};
+use super::{Check, Context, Outcome, Problem};
 use crate::signoff::{self, extract::subckt_pins};
+use crate::tool::ToolError;
 use std::path::Path;
 
 pub struct Extract;
@@ -12,21 +13,21 @@ impl Check for Extract {
         "extract"
     }
 
-    fn run(&self, ctx: &mut Context) -> Outcome {
+    fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
         let layout = match ctx.layout() {
             Ok(layout) => layout,
-            Err(blocked) => return blocked,
+            Err(blocked) => return Ok(blocked),
         };
         let reference_pins = match std::fs::read_to_string(&ctx.lab.netlist)
             .ok()
             .and_then(|text| subckt_pins(&text, &ctx.lab.cell))
         {
             Some(pins) => pins,
-            None => return Outcome::fail(format!("lab error: no .subckt {} in {}", ctx.lab.cell, ctx.lab.netlist.display())),
+            None => return Ok(Outcome::fail(format!("lab error: no .subckt {} in {}", ctx.lab.cell, ctx.lab.netlist.display()))),
         };
-        let extraction = match signoff::extract(&layout.gds, &layout.top, &ctx.work_dir.join("extract"), ctx.limit) {
+        let extraction = match signoff::extract(&layout.gds, &layout.top, &ctx.work_dir.join("extract")) {
             Ok(extraction) => extraction,
-            Err(e) => return Outcome::fail(format!("extraction failed: {e}")),
+            Err(e) => return Ok(Outcome::fail(format!("extraction failed: {}", e.into_problem()?))),
         };
         let missing: Vec<&str> =
             reference_pins.iter().filter(|p| !extraction.pins.contains(p)).map(String::as_str).collect();
@@ -52,7 +53,7 @@ impl Check for Extract {
         };
         let outcome = outcome.with_details(details).with_file(extraction.rc_spice.clone());
         ctx.extraction = Some(extraction);
-        outcome
+        Ok(outcome)
     }
 }
 

@@ -3,8 +3,9 @@
 //! device counts by model, then devices wired differently (the nets that differ), then
 //! device properties (W, L, nf: layout value vs reference), then pins. Details list
 //! everything that differs, pins last.
-use super::{Check, Context, Outcome};
+use super::{Check, Context, Outcome, Problem};
 use crate::signoff::{self, LvsReport};
+use crate::tool::ToolError;
 
 pub struct Lvs;
 
@@ -16,14 +17,14 @@ impl Check for Lvs {
         "lvs"
     }
 
-    fn run(&self, ctx: &mut Context) -> Outcome {
+    fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
         let Some(extraction) = &ctx.extraction else {
-            return Outcome::blocked("extract");
+            return Ok(Outcome::blocked("extract"));
         };
         let dir = ctx.work_dir.join("lvs");
-        let report = match signoff::lvs(&extraction.lvs_spice, &ctx.lab.netlist, &ctx.lab.cell, &dir, ctx.limit) {
+        let report = match signoff::lvs(&extraction.lvs_spice, &ctx.lab.netlist, &ctx.lab.cell, &dir) {
             Ok(report) => report,
-            Err(e) => return Outcome::fail(format!("netgen failed: {e}")),
+            Err(e) => return Ok(Outcome::fail(format!("netgen failed: {}", e.into_problem()?))),
         };
         let reference = file_name(&ctx.lab.netlist);
         let outcome = if report.matched {
@@ -32,7 +33,7 @@ impl Check for Lvs {
             Outcome::fail(format!("does not match {reference}: {}", first_cause(&report)))
                 .with_details(report.summary().lines().map(String::from))
         };
-        outcome.with_file(report.report_file)
+        Ok(outcome.with_file(report.report_file))
     }
 }
 

@@ -1,7 +1,9 @@
 //! The checks of a submission, each a small unit behind [`Check`], run in the order of
 //! [`registry`]. A check reads what earlier checks left in the [`Context`] (the GDS from
 //! `build`, the netlists from `extract`) and scores 0 with a reason when that is missing,
-//! so every check is always reported.
+//! so every check is always reported. A tool that could not be run (it could not start, or
+//! hung: [`ToolError`]) says nothing about the submission: it is no score but an error that
+//! stops the grading.
 mod build;
 mod contention;
 mod drc;
@@ -15,17 +17,69 @@ use super::expect::ExpectedVector;
 use super::lab::Lab;
 use super::submission::Submission;
 use crate::signoff::abut::{self, AbutCell, JunctionFailure, Screen};
-use crate::signoff::{self, Extraction, Placement};
+use crate::signoff::{self, Extraction, Placement, SignoffError};
+use crate::tool::{self, ToolError};
 use serde::Serialize;
 use std::path::PathBuf;
 use std::sync::OnceLock;
-use std::time::{Duration, Instant};
+use std::time::Instant;
 
 /// One check of a submission.
 pub trait Check: Send + Sync {
     /// Short name: the table row and the gradebook column.
     fn name(&self) -> &'static str;
-    fn run(&self, ctx: &mut Context) -> Outcome;
+    /// The outcome, or the infrastructure error that stops the grading.
+    fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError>;
+}
+
+/// An error met while checking: the submission's problem (kept, to be reported), or the
+/// infrastructure error behind it (returned, to stop the grading).
+pub trait Problem: Sized {
+    fn into_problem(self) -> Result<Self, ToolError>;
+}
+
+impl Problem for SignoffError {
+    fn into_problem(self) -> Result<Self, ToolError> {
+        match self {
+            SignoffError::Infrastructure(e) => Err(e),
+            problem => Ok(problem),
+        }
+    }
+}
+
+impl Problem for anyhow::Error {
+    fn into_problem(self) -> Result<Self, ToolError> {
+        match tool::infrastructure(&self) {
+            Some(e) => Err(e.clone()),
+            None => Ok(self),
+        }
+    }
+}
+
+/// Shared work that gave nothing: why, for each check that needs it.
+#[derive(Debug, Clone)]
+enum Missing {
+    /// The submission's problem, reported as a failed check.
+    Problem(String),
+    Infrastructure(ToolError),
+}
+
+impl Missing {
+    /// A runner's error as the reason `context: error`.
+    fn from_error<E: Problem + std::fmt::Display>(context: &str, e: E) -> Missing {
+        match e.into_problem() {
+            Ok(problem) => Missing::Problem(format!("{context}: {problem}")),
+            Err(e) => Missing::Infrastructure(e),
+        }
+    }
+
+    /// What a check that needs the work reports, or the error that stops the grading.
+    fn outcome(&self) -> Result<Outcome, ToolError> {
+        match self {
+            Missing::Problem(reason) => Ok(Outcome::fail(reason.clone())),
+            Missing::Infrastructure(e) => Err(e.clone()),
+        }
+    }
 }
 
 /// Every check, in the order they run.
@@ -79,14 +133,12 @@ pub struct Context<'a> {
     pub submission: &'a Submission,
     /// This submission's scratch folder: `build/grade/<lab>/<submission>`.
     pub work_dir: PathBuf,
-    /// Time limit of each external tool run.
-    pub limit: Duration,
     /// Set by `build`.
     pub layout: Option<BuiltLayout>,
     /// Set by `extract`.
     pub extraction: Option<Extraction>,
-    placements: OnceLock<Result<Placements, String>>,
-    edge_screen: OnceLock<Result<EdgeScreen, String>>,
+    placements: OnceLock<Result<Placements, Missing>>,
+    edge_screen: OnceLock<Result<EdgeScreen, Missing>>,
 }
 
 impl<'a> Context<'a> {
@@ -96,9 +148,8 @@ impl<'a> Context<'a> {
         sequence: &'a [usize],
         submission: &'a Submission,
         work_dir: PathBuf,
-        limit: Duration,
     ) -> Context<'a> {
-        Context { lab, expected, sequence, submission, work_dir, limit, layout: None, extraction: None, placements: OnceLock::new(), edge_screen: OnceLock::new() }
+        Context { lab, expected, sequence, submission, work_dir, layout: None, extraction: None, placements: OnceLock::new(), edge_screen: OnceLock::new() }
     }
 
     /// The built layout, or the outcome to report when there is none.
@@ -106,40 +157,53 @@ impl<'a> Context<'a> {
         self.layout.clone().ok_or_else(|| Outcome::blocked("build"))
     }
 
-    /// The kit edge screen of the built layout, run on first use.
-    pub fn edge_screen(&self) -> Result<&EdgeScreen, Outcome> {
-        let layout = self.layout()?;
+    /// The kit edge screen of the built layout, run on first use; the outer error stops
+    /// the grading, the inner one is the outcome to report.
+    pub fn edge_screen(&self) -> Result<Result<&EdgeScreen, Outcome>, ToolError> {
+        let layout = match self.layout() {
+            Ok(layout) => layout,
+            Err(blocked) => return Ok(Err(blocked)),
+        };
         let dir = self.work_dir.join("abut");
-        self.edge_screen
-            .get_or_init(|| {
-                let cell = AbutCell { gds: layout.gds.clone(), top: layout.top.clone() };
-                let screen = abut::screen(&[cell], &dir, self.limit).map_err(|e| format!("the abutment screen failed: {e}"))?;
-                let failures = abut::screen_failures(&dir).map_err(|e| format!("the abutment screen failed: {e}"))?;
-                Ok(EdgeScreen { screen, failures })
-            })
-            .as_ref()
-            .map_err(|e| Outcome::fail(e.clone()))
+        let screened = self.edge_screen.get_or_init(|| {
+            let failed = |e| Missing::from_error("the abutment screen failed", e);
+            let cell = AbutCell { gds: layout.gds.clone(), top: layout.top.clone() };
+            let screen = abut::screen(&[cell], &dir).map_err(failed)?;
+            let failures = abut::screen_failures(&dir).map_err(failed)?;
+            Ok(EdgeScreen { screen, failures })
+        });
+        match screened {
+            Ok(screened) => Ok(Ok(screened)),
+            Err(missing) => missing.outcome().map(Err),
+        }
     }
 
-    /// The tap wrap and abutment array of the built layout, made on first use.
-    pub fn placements(&self) -> Result<&Placements, Outcome> {
-        let layout = self.layout()?;
-        let picks = &self.edge_screen()?.screen.cover;
+    /// The tap wrap and abutment array of the built layout, made on first use; the outer
+    /// error stops the grading, the inner one is the outcome to report.
+    pub fn placements(&self) -> Result<Result<&Placements, Outcome>, ToolError> {
+        let layout = match self.layout() {
+            Ok(layout) => layout,
+            Err(blocked) => return Ok(Err(blocked)),
+        };
+        let picks = match self.edge_screen()? {
+            Ok(screened) => &screened.screen.cover,
+            Err(outcome) => return Ok(Err(outcome)),
+        };
         let dir = self.work_dir.join("placed");
-        self.placements
-            .get_or_init(|| {
-                let tap = signoff::tap_wrap(&layout.gds, &layout.top, &dir.join("tap.gds"), self.limit);
+        let placed = self.placements.get_or_init(|| {
+            let place = || -> signoff::Result<Placements> {
+                let tap = signoff::tap_wrap(&layout.gds, &layout.top, &dir.join("tap.gds"))?;
                 let cell = AbutCell { gds: layout.gds.clone(), top: layout.top.clone() };
-                let array = abut::kit_array(&cell, picks, &dir.join("array.gds"), self.limit);
-                let place = || -> signoff::Result<Placements> {
-                    let (tap, array) = (tap?, array?);
-                    let kit_rows = if tap.kit_rows > 1 { Some(signoff::beside_kit_rows(&layout.gds, &layout.top, &dir.join("kitrows.gds"), self.limit)?) } else { None };
-                    Ok(Placements { tap, array, kit_rows })
-                };
-                place().map_err(|e| format!("cannot place the cell among kit cells: {e}"))
-            })
-            .as_ref()
-            .map_err(|e| Outcome::fail(e.clone()))
+                let array = abut::kit_array(&cell, picks, &dir.join("array.gds"))?;
+                let kit_rows = if tap.kit_rows > 1 { Some(signoff::beside_kit_rows(&layout.gds, &layout.top, &dir.join("kitrows.gds"))?) } else { None };
+                Ok(Placements { tap, array, kit_rows })
+            };
+            place().map_err(|e| Missing::from_error("cannot place the cell among kit cells", e))
+        });
+        match placed {
+            Ok(placed) => Ok(Ok(placed)),
+            Err(missing) => missing.outcome().map(Err),
+        }
     }
 }
 
@@ -190,19 +254,92 @@ pub struct CheckResult {
     pub seconds: f64,
 }
 
-/// Runs every check of [`registry`] on `ctx`.
-pub fn run_all(ctx: &mut Context) -> Vec<CheckResult> {
-    registry()
+/// Runs every check of [`registry`] on `ctx`, stopping at an infrastructure error.
+pub fn run_all(ctx: &mut Context) -> Result<Vec<CheckResult>, ToolError> {
+    run_checks(&registry(), ctx)
+}
+
+fn run_checks(checks: &[Box<dyn Check>], ctx: &mut Context) -> Result<Vec<CheckResult>, ToolError> {
+    checks
         .iter()
         .map(|check| {
             let start = Instant::now();
-            let outcome = check.run(ctx);
-            CheckResult {
+            let outcome = check.run(ctx)?;
+            Ok(CheckResult {
                 check: check.name(),
                 passed: outcome.score >= 1.0,
                 outcome,
                 seconds: start.elapsed().as_secs_f64(),
-            }
+            })
         })
         .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::grade::lab::{self, Lab};
+    use std::sync::atomic::{AtomicBool, Ordering};
+    use std::time::Duration;
+
+    struct Passes;
+    impl Check for Passes {
+        fn name(&self) -> &'static str {
+            "passes"
+        }
+        fn run(&self, _: &mut Context) -> Result<Outcome, ToolError> {
+            Ok(Outcome::pass("fine"))
+        }
+    }
+
+    /// Runs a tool that hangs past a short guard, through a sign-off runner's error, the
+    /// way the real checks meet tools.
+    struct Hangs;
+    impl Check for Hangs {
+        fn name(&self) -> &'static str {
+            "hangs"
+        }
+        fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
+            let guard = Duration::from_millis(200);
+            match tool::run_guarded("sleep", &["600"], &ctx.work_dir, guard).map_err(SignoffError::from) {
+                Ok(_) => Ok(Outcome::pass("the tool ended")),
+                Err(e) => Ok(Outcome::fail(format!("the tool failed: {}", e.into_problem()?))),
+            }
+        }
+    }
+
+    static LATER_RAN: AtomicBool = AtomicBool::new(false);
+    struct Later;
+    impl Check for Later {
+        fn name(&self) -> &'static str {
+            "later"
+        }
+        fn run(&self, _: &mut Context) -> Result<Outcome, ToolError> {
+            LATER_RAN.store(true, Ordering::SeqCst);
+            Ok(Outcome::pass("ran"))
+        }
+    }
+
+    #[test]
+    fn a_hung_tool_stops_the_checks_with_an_error_naming_it_and_no_score() {
+        let lab = Lab::load(&lab::default_labs_dir(), "tg_1").unwrap();
+        let work_dir = tool::tests::scratch("checks_hang");
+        let submission = Submission::resolve(&work_dir.join("none.gds"), &lab.name, &lab.cell);
+        let mut ctx = Context::new(&lab, &[], &[], &submission, work_dir);
+        let checks: Vec<Box<dyn Check>> = vec![Box::new(Passes), Box::new(Hangs), Box::new(Later)];
+        let err = run_checks(&checks, &mut ctx).unwrap_err();
+        assert!(matches!(err, ToolError::Hung { .. }) && err.program() == "sleep", "{err:?}");
+        assert!(err.to_string().contains("not a verdict"), "{err}");
+        assert!(!LATER_RAN.load(Ordering::SeqCst), "no check runs after an infrastructure error");
+    }
+
+    #[test]
+    fn only_a_tool_that_could_not_be_run_is_split_off_as_infrastructure() {
+        let hung = ToolError::Hung { program: "magic".into(), dir: "/w".into(), command: "magic x".into(), guard: Duration::from_secs(60) };
+        assert_eq!(SignoffError::from(hung.clone()).into_problem().unwrap_err(), hung);
+        assert!(SignoffError::tool("netgen", "no result").into_problem().is_ok());
+        let wrapped = anyhow::Error::new(SignoffError::from(hung.clone())).context("extracting");
+        assert_eq!(wrapped.into_problem().unwrap_err(), hung);
+        assert!(anyhow::anyhow!("no .subckt").into_problem().is_ok());
+    }
 }

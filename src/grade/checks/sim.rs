@@ -3,9 +3,10 @@
 //! checked output compared with the Verilog model's value against the lab's
 //! VOL/VOH thresholds. Vectors where the model leaves an output at `z` are skipped. The
 //! score is the share of samples that reach their level.
-use super::{Check, Context, Outcome};
+use super::{Check, Context, Outcome, Problem};
 use crate::grade::sim::{self, Sample};
 use crate::signoff::extract::subckt_pins;
+use crate::tool::ToolError;
 
 pub struct Sim;
 
@@ -17,33 +18,40 @@ impl Check for Sim {
         "sim"
     }
 
-    fn run(&self, ctx: &mut Context) -> Outcome {
+    fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
         let Some(extraction) = &ctx.extraction else {
-            return Outcome::blocked("extract");
+            return Ok(Outcome::blocked("extract"));
         };
         let netlist = &extraction.rc_spice;
         let Some(ports) = std::fs::read_to_string(netlist).ok().and_then(|t| subckt_pins(&t, &ctx.lab.cell)) else {
-            return Outcome::fail(format!("no .subckt {} in {}", ctx.lab.cell, netlist.display()));
+            return Ok(Outcome::fail(format!("no .subckt {} in {}", ctx.lab.cell, netlist.display())));
         };
         let dir = ctx.work_dir.join("sim");
-        let report = match sim::simulate(netlist, &ports, ctx.lab, ctx.expected, ctx.sequence, &dir, ctx.limit) {
+        let report = match sim::simulate(netlist, &ports, ctx.lab, ctx.expected, ctx.sequence, &dir) {
             Ok(report) => report,
-            Err(e) => return Outcome::fail(format!("cannot simulate: {e:#}")),
+            Err(e) => return Ok(Outcome::fail(format!("cannot simulate: {:#}", e.into_problem()?))),
         };
         let log = dir.join("ngspice.log");
         let total = report.samples.len();
         if total == 0 {
-            return Outcome::pass("the model drives no checked output on any legal vector: nothing to compare").with_file(log);
+            return Ok(Outcome::pass("the model drives no checked output on any legal vector: nothing to compare").with_file(log));
         }
         let failed: Vec<&Sample> = report.samples.iter().filter(|s| !s.passed).collect();
         let passed = total - failed.len();
         let corners: Vec<String> = sim::corners().iter().map(|c| c.name()).collect();
         if failed.is_empty() {
-            return Outcome::pass(format!("all {total} output levels right at {}", corners.join(" and "))).with_file(log);
+            return Ok(Outcome::pass(format!("all {total} output levels right at {}", corners.join(" and "))).with_file(log));
         }
         let no_value = failed.iter().filter(|s| s.volts.is_none()).count();
         let mut reason = format!("{passed} of {total} output levels right");
-        if no_value > 0 {
+        let stopped = report.stopped_corners();
+        if !stopped.is_empty() {
+            reason.push_str(&format!(
+                "; ngspice stopped at {} after the limit of {} time points (the circuit makes the simulator crawl)",
+                stopped.join(" and "),
+                report.time_point_limit
+            ));
+        } else if no_value > 0 {
             reason.push_str(&format!("; {no_value} without a value (simulation did not converge or failed)"));
         }
         let mut details: Vec<String> = failed.iter().take(SHOWN_FAILURES).map(|s| describe(s, ctx)).collect();
@@ -51,7 +59,7 @@ impl Check for Sim {
             details.push(format!("... and {} more", failed.len() - SHOWN_FAILURES));
         }
         details.extend(report.errors.iter().take(3).map(|e| format!("ngspice: {e}")));
-        Outcome::scored(passed as f64 / total as f64, reason).with_details(details).with_file(log)
+        Ok(Outcome::scored(passed as f64 / total as f64, reason).with_details(details).with_file(log))
     }
 }
 

@@ -7,6 +7,7 @@
 use super::{edges, Check, Context, Outcome};
 use crate::grade::flat_gds::{Box2, FlatCell, GdsFile};
 use crate::tech::{GdsLayer, Layer, Template as Frame};
+use crate::tool::ToolError;
 
 pub struct Template;
 
@@ -18,22 +19,22 @@ impl Check for Template {
         "template"
     }
 
-    fn run(&self, ctx: &mut Context) -> Outcome {
+    fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
         let layout = match ctx.layout() {
             Ok(layout) => layout,
-            Err(blocked) => return blocked,
+            Err(blocked) => return Ok(blocked),
         };
         let frame = match ctx.lab.frame() {
             Ok(frame) => frame,
-            Err(e) => return Outcome::fail(format!("{e:#}")),
+            Err(e) => return Ok(Outcome::fail(format!("{e:#}"))),
         };
         let flat = match GdsFile::read(&layout.gds).and_then(|f| f.flatten(&layout.top)) {
             Ok(flat) => flat,
-            Err(e) => return Outcome::fail(format!("{e:#}")),
+            Err(e) => return Ok(Outcome::fail(format!("{e:#}"))),
         };
         let pins: Vec<&str> = ctx.lab.signal_pins().collect();
         let mut items = items(&flat, &frame, &pins);
-        items.extend(edges::items(ctx, &frame));
+        items.extend(edges::items(ctx, &frame)?);
         let failed: Vec<String> = items.iter().filter_map(|(what, r)| r.as_ref().err().map(|e| format!("{what}: {e}"))).collect();
         let passed = items.len() - failed.len();
         let score = passed as f64 / items.len() as f64;
@@ -42,7 +43,7 @@ impl Check for Template {
         } else {
             format!("{passed} of {} template items hold; first problem: {}", items.len(), failed[0])
         };
-        Outcome::scored(score, reason).with_details(failed)
+        Ok(Outcome::scored(score, reason).with_details(failed))
     }
 }
 

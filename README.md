@@ -99,7 +99,11 @@ and the kit KLayout deck (between taps, and in an abutment array with itself and
 cells of every kit edge profile; a PNG with the markers on failure), extraction, netgen LVS against
 the lab's CDL, and one ngspice session per cell on the extracted netlist at tt 27 C and
 ss 125 C with every input vector (each checked output level reached from the opposite one, so a held charge cannot pass), compared with the lab's Verilog model run in iverilog.
-`--json` for machines; exit status 0 only when every check passes. About 6-10 s per
+`--json` for machines; exit status 0 only when every check passes. No verdict depends on
+time: a transient that takes many times its nominal count of time points is stopped at a
+fixed count (`charz::session::TIME_POINTS_PER_STEP`) and fails, and a tool that cannot be
+run (missing, or still running at the hang guard `tool::HANG_GUARD`) stops grading with an
+infrastructure error naming it and gives no grade. About 6-10 s per
 submission alone (KLayout's deck is over half of it: docs/bench/grader.md).
 
 ## The M3 labs: crossing supply domains
