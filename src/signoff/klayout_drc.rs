@@ -97,7 +97,8 @@ fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], stages: Vec<Stage>, start: Ins
         "feol=1".into(),
         "beol=1".into(),
         "offgrid=1".into(),
-        "thr=4".into(),
+        // The deck's threads: the cores this process may use (taskset narrows them), no more.
+        format!("thr={}", std::thread::available_parallelism().map_or(1, |n| n.get())),
     ];
     let mut args = vec!["-b", "-r", runner.to_str().unwrap_or_default()];
     for define in &defines {
