@@ -29,24 +29,17 @@ grader cases; under `CI=true` a test that sees either fails instead
 and `.lef`, and every lab under `labs/` its grader cases in `tests/cases/<lab>/cases.toml`:
 one that lacks them fails the suite.
 
-`make test` prints each stage's wall time. CI gives it 60 minutes on as few as two cores, and
-the last recorded CI run took 3321 s (55 min), so the tests were reorganised without dropping
-any check: the integration tests are one binary (`tests/integration/`, one module per topic;
-`cargo test --release --test integration grade_cases::` runs one), so the build links one test
-program instead of 31 (all targets after a library change: 399 s -> 144 s on two cores); the
-grader cases of every lab share one parallel pool; KLayout checks a submission's placements in
-one process (`scripts/signoff/klayout_drc_many.rb`); the abutment array is checked by the kit
-deck hierarchically, beside Magic (signoff_abut 390 s -> 208 s); a damaged chain simulates only its
-first corner (tt rejects it); and the block flows run two at a time. A fresh clone's
-`CI=true bash .ci/run` pinned to two cores (`taskset -c 0,1`), with other jobs on the machine's
-six other cores, then took 2698 s (45 min): build 247 s, integration tests 1523 s, cells 8 s,
-block flows 766 s (nine flows, two at a time). The latest such run, with an empty home
-(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone, the other six cores
-nearly idle), took 2021 s (34 min): the set-up with Debian's Rust and the crates about 150 s,
-build 270 s, integration tests 1133 s, cells 7 s, block flows 456 s; after the measurements
-left the test binary and docs/unmet.md came in, 2163 s (36 min): build 346 s, integration
-tests 1188 s (88 tests, none ignored), cells 7 s, block flows 471 s. See the stage times CI
-prints.
+`make test` prints each stage's wall time. CI gives it 60 minutes on as few as two cores. To
+keep within that, the integration tests are one binary (`tests/integration/`, one module per
+topic; `cargo test --release --test integration grade_cases::` runs one), the grader cases of
+every lab share one parallel pool, KLayout checks a submission's placements in one process
+(`scripts/signoff/klayout_drc_many.rb`), the abutment array is checked by the kit deck
+hierarchically, a damaged chain simulates only its first corner (tt rejects it), and the block
+flows run two at a time. The latest run, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`
+on a fresh clone of 2026-12-17 (commit bb5e385) with the machine's six other cores busy (load
+8-10), passed in 2852 s (48 min): set-up with Debian's Rust and the crates 164 s, build 380 s,
+unit tests 2 s (119), integration tests 1623 s (103, none ignored), cells 10 s, block flows 673 s
+(nine flows, two at a time, one core each); `git status` was clean after it.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one
