@@ -10,6 +10,15 @@ name = "reference"
 submission = "../../../cells/fa28_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
+# A second correct placement written by the project (alt_mirrored_path/fa28_1.sym): another
+# Euler path (S3's and C2's parallel devices in another order) drawn from the other end,
+# widths as the reference's, wired by `router negotiated` alone. The grader must not
+# demand the reference's one answer.
+[[case]]
+name = "alt_mirrored_path"
+submission = "alt_mirrored_path"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
+
 # The planted M2 fault: the carry node feeding the sum stage cut. The poly licon of the
 # gate column at x 3.40 (net CN, the SN-S3 nfet and the SN-T3 pfet) is gone, so the sum
 # stage never sees the carry.

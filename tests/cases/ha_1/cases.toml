@@ -11,6 +11,15 @@ name = "reference"
 submission = "../../../cells/ha_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
+# A second correct placement written by the project (alt_pass_left/ha_1.sym): the pass /
+# TG block on the left and the inverter / stack block on the right, each read from the
+# other end, widths as the reference's, wired by `router negotiated` alone. The grader
+# must not demand the reference's one answer.
+[[case]]
+name = "alt_pass_left"
+submission = "alt_pass_left"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
+
 # The planted M2 fault: the carry stage's select cut. The poly licon of the gate column at
 # x 4.36 (net SUM) is gone, so the TG pfet and the COUT pull-down float.
 [[case]]

@@ -9,6 +9,15 @@ name = "reference"
 submission = "../../../cells/lsup_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
 
+# A second correct placement written by the project (alt_swapped_pairs/lsup_1.sym): the A
+# and AB input finger pairs swapped in row 0, the loads and output inverter mirrored in
+# row 1, widths as the reference's, wired by `router negotiated` alone. The grader must
+# not demand the reference's one answer.
+[[case]]
+name = "alt_swapped_pairs"
+submission = "alt_swapped_pairs"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+
 # The via joining the VDDL strip to the inverter pfet's source is gone: LVS finds the
 # floating source net, and with no supply the inverter never pulls AB up after A=1, so
 # X stays high where it should fall (sim) and the contention sweep never flips.

@@ -9,6 +9,15 @@ name = "reference"
 submission = "../../../cells/mux2i_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
+# A second correct placement written by the project (alt_tgs_left/mux2i_1.sym): the TGs
+# on the left and the inverters on the right, each segment mirrored, widths as the
+# reference's, wired by `router negotiated` alone. The grader must not demand the
+# reference's one answer.
+[[case]]
+name = "alt_tgs_left"
+submission = "alt_tgs_left"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
+
 # A0 and A1 exchanged (symbolic source, wired as the reference): the same circuit with
 # two pins renamed, so netgen matches the devices but not the pins, and Y is wrong
 # whenever A0 != A1.

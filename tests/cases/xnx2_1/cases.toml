@@ -10,6 +10,16 @@ name = "reference"
 submission = "../../../cells/xnx2_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
+# A second correct placement written by the project (alt_loads_left/xnx2_1.sym): the n run
+# read from the other end (XN stacks before X stacks), the p inverter pair over gate
+# columns 16 / 18 and the cross-coupled loads beyond the left end, widths as the
+# reference's, wired by `router negotiated` alone. The grader must not demand the
+# reference's one answer.
+[[case]]
+name = "alt_loads_left"
+submission = "alt_loads_left"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
+
 # The planted M1 fault: the cross-coupled gate node cut. The poly licon of the XN load's
 # gate (x 5.32, net X) is gone, so that gate floats instead of following X: X keeps its
 # li1 and met1, only the load pfet's gate loses it.
