@@ -1,4 +1,6 @@
-//! PNG pictures of a cell in the kit's KLayout colours, with DRC markers as red frames.
+//! PNG pictures of a cell (scripts/signoff/render.py): li1 in a fill of its own above
+//! diffusion and poly, met1 translucent above it, pin and rail names as filled glyphs on a
+//! white halo, other layers in the kit's KLayout colours; DRC markers as red frames.
 use super::runner::{gds_with_cell, output_dir, run_python};
 use super::{Rect, Result};
 use crate::tool;
@@ -8,7 +10,7 @@ use std::path::Path;
 #[derive(Deserialize)]
 struct ScriptResult {}
 
-/// Draws `top` of `gds` with `markers` (microns) to `out_png`, 1200 px wide.
+/// Draws `top` of `gds` with `markers` (microns) to `out_png`, `width_px` wide.
 pub fn render_png(gds: &Path, top: &str, markers: &[Rect], out_png: &Path, width_px: u32) -> Result<()> {
     let gds = gds_with_cell(gds, top)?;
     let dir = output_dir(out_png.parent().unwrap_or(Path::new(".")))?;

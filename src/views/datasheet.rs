@@ -14,8 +14,16 @@ use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-/// Width of the committed layout picture, px.
-pub const PNG_WIDTH_PX: u32 = 600;
+/// Scale of the committed layout picture, px per um: one scale for every cell, so pin
+/// names a gate pitch apart (0.48 um) stay apart at the renderer's label size.
+pub const PNG_PX_PER_UM: f64 = 150.0;
+/// The picture of a narrow cell is widened to this, px.
+pub const PNG_MIN_WIDTH_PX: u32 = 600;
+
+/// Width of the layout picture of a cell `width_um` wide, px.
+pub fn png_width_px(width_um: f64) -> u32 {
+    ((width_um * PNG_PX_PER_UM).round() as u32).max(PNG_MIN_WIDTH_PX)
+}
 
 /// `gatelabs datasheet`.
 #[derive(Debug, Clone, clap::Args)]
@@ -238,11 +246,11 @@ fn model_description(view: &CellView) -> String {
         .unwrap_or_default()
 }
 
-/// Render the layout to `cells/<cell>/<cell>.png`, [`PNG_WIDTH_PX`] wide.
+/// Render the layout to `cells/<cell>/<cell>.png`, [`png_width_px`] wide.
 pub fn write_png(cell: &PreparedCell) -> Result<PathBuf> {
     let out = cell.view.sources.view("png");
     let out = std::fs::canonicalize(out.parent().unwrap_or(Path::new(".")))?.join(out.file_name().unwrap_or_default());
-    crate::signoff::render_png(&cell.gds, &cell.view.name, &[], &out, PNG_WIDTH_PX)?;
+    crate::signoff::render_png(&cell.gds, &cell.view.name, &[], &out, png_width_px(cell.width_um))?;
     Ok(out)
 }
 
