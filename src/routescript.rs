@@ -12,12 +12,15 @@
 //! block li1 0.50 1.00 0.80 1.20     # rectangle (um) no net may use
 //! fixed met1 A 0.20 1.00 1.60 1.14  # a kept wire of net A
 //! ```
+//!
+//! A fixed wire that touches a shape of another net on its layer (a rail, a pin, a contact,
+//! another fixed wire) is refused at its line: drawn, it would merge the two nets.
 use crate::layout::{Layout, Rect, Shape};
 use crate::route::{self, Costs, Grid, NetSpec, Node, Problem, RLayer, RouterKind, ShapeLayer, WireRules};
 use crate::symbolic::{one_of, SourceError};
 use crate::tech::Layer;
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// The words of the script, each documented in docs/format.md (a test keeps the doc
 /// complete): the parser reads them from these lists.
@@ -47,7 +50,18 @@ pub struct RouteScript {
     pub costs: Option<Costs>,
     pub per_net: BTreeMap<String, (Option<RouterKind>, Option<Costs>)>,
     pub blockages: Vec<(Layer, Rect)>,
-    pub fixed: Vec<(Layer, String, Rect)>,
+    pub fixed: Vec<FixedWire>,
+    /// The script's file, named with the line of a refused fixed wire.
+    pub file: PathBuf,
+}
+
+/// A `fixed` statement: a wire of `net` kept as written, from line `line` of the script.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct FixedWire {
+    pub layer: Layer,
+    pub net: String,
+    pub rect: Rect,
+    pub line: usize,
 }
 
 fn parse_router(s: &str) -> Result<RouterKind, String> {
@@ -106,7 +120,7 @@ fn parse_rect(words: &[&str]) -> Result<Rect, String> {
 
 /// Parse router-script text; `file` is used in error messages.
 pub fn parse(text: &str, file: &Path) -> Result<RouteScript, SourceError> {
-    let mut s = RouteScript::default();
+    let mut s = RouteScript { file: file.to_path_buf(), ..RouteScript::default() };
     for (index, raw) in text.lines().enumerate() {
         let line = index + 1;
         let err = |message: String| SourceError { file: file.to_path_buf(), line, message };
@@ -152,7 +166,8 @@ pub fn parse(text: &str, file: &Path) -> Result<RouteScript, SourceError> {
             "fixed" => {
                 let layer = parse_layer(words.get(1).copied().unwrap_or("")).map_err(err)?;
                 let net = words.get(2).ok_or_else(|| err("expected a net name after the layer".into()))?.to_string();
-                s.fixed.push((layer, net, parse_rect(&words.get(3..).unwrap_or(&[])).map_err(err)?));
+                let rect = parse_rect(words.get(3..).unwrap_or(&[])).map_err(err)?;
+                s.fixed.push(FixedWire { layer, net, rect, line });
             }
             _ => unreachable!("every word of STATEMENTS has its arm"),
         }
@@ -185,8 +200,9 @@ impl RouteScript {
     /// pass's error.
     pub fn route(&self, layout: &mut Layout) -> anyhow::Result<Vec<route::NetReport>> {
         let mut base = layout.clone();
-        for (layer, net, rect) in &self.fixed {
-            base.shapes.push(Shape { layer: *layer, rect: *rect, net: Some(net.clone()) });
+        for wire in &self.fixed {
+            self.refuse_merging(wire, &base)?;
+            base.shapes.push(Shape { layer: wire.layer, rect: wire.rect, net: Some(wire.net.clone()) });
         }
         if let Some(unknown) = self.order.iter().find(|n| !base.terminals.contains_key(*n)) {
             anyhow::bail!("router script orders net `{unknown}`, which the cell does not have");
@@ -248,6 +264,25 @@ impl RouteScript {
             }
         }
         Err(first_failure.expect("at least one routing pass ran"))
+    }
+
+    /// Refuses `wire` at its line when it touches a shape of another net on its layer in
+    /// `base`: drawn, the two would merge into one net (a wire on a rail silently joins
+    /// the supply).
+    fn refuse_merging(&self, wire: &FixedWire, base: &Layout) -> Result<(), SourceError> {
+        let Some(other) = base.shapes.iter().find(|s| s.layer == wire.layer && s.net.as_deref() != Some(wire.net.as_str()) && s.rect.touches(&wire.rect)) else {
+            return Ok(());
+        };
+        let layer = wire.layer.name();
+        let owner = other.net.as_deref().map_or_else(|| format!("an unnamed {layer} shape"), |n| format!("net {n}'s {layer}"));
+        Err(SourceError {
+            file: self.file.clone(),
+            line: wire.line,
+            message: format!(
+                "the fixed {layer} wire of net {} at {} touches {owner} at {} and would merge the two nets: keep a fixed wire clear of other nets' shapes",
+                wire.net, wire.rect, other.rect
+            ),
+        })
     }
 
     /// One routing pass over `base`, keeping a via landing free on each pin in `reserve`.
@@ -394,7 +429,7 @@ mod tests {
         assert_eq!(s.per_net["A"].1.unwrap().bend, 7);
         assert_eq!(s.per_net["A"].1.unwrap().via, 50);
         assert_eq!(s.blockages[0].1, Rect::new(500, 1000, 800, 1200));
-        assert_eq!(s.fixed[0].1, "A");
+        assert_eq!((s.fixed[0].net.as_str(), s.fixed[0].line), ("A", 6));
     }
 
     #[test]
@@ -407,7 +442,7 @@ mod tests {
         }
         for (word, layer) in LAYERS {
             let s = parse(&format!("block {word} 0 0 1 1\nfixed {word} A 0 0 1 1\n"), Path::new("v.route")).unwrap();
-            assert_eq!((s.blockages[0].0, s.fixed[0].0), (layer, layer));
+            assert_eq!((s.blockages[0].0, s.fixed[0].layer), (layer, layer));
         }
         let every: String = STATEMENTS.iter().map(|w| format!("{w} x\n")).collect();
         let e = parse(&every, Path::new("v.route")).unwrap_err();
@@ -446,6 +481,36 @@ mod tests {
         assert!(e.message.contains("`negotiated`, `maze` or `track`"));
         let e = parse("block li1 0.5 1.0 0.8 1.003\n", Path::new("x.route")).unwrap_err();
         assert!(e.message.contains("5 nm grid"));
+    }
+
+    /// The reference xnx2_1 (VPWR rails on li1 and met1 from y 2.48 um up) and its script with `extra` lines.
+    fn xnx2_1_with(extra: &str) -> (Layout, RouteScript) {
+        let cell = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/xnx2_1/xnx2_1");
+        let layout = crate::layout::generate(&crate::symbolic::read(&cell.with_extension("sym")).unwrap()).unwrap();
+        let text = std::fs::read_to_string(cell.with_extension("route")).unwrap() + extra;
+        (layout, parse(&text, Path::new("my/xnx2_1.route")).unwrap())
+    }
+
+    #[test]
+    fn a_fixed_wire_on_a_rail_is_refused_on_li1_and_met1_alike() {
+        for (layer, y0, y1) in [("met1", "2.50", "2.90"), ("li1", "2.65", "2.80")] {
+            let (mut layout, script) = xnx2_1_with(&format!("fixed {layer} A 2.00 {y0} 2.50 {y1}\n"));
+            let line = script.fixed[0].line;
+            let e = script.route(&mut layout).unwrap_err().to_string();
+            let said = format!("my/xnx2_1.route:{line}: the fixed {layer} wire of net A at (2.00 {y0})-(2.50 {y1}) um touches net VPWR's {layer} at");
+            assert!(e.starts_with(&said), "{e}");
+            assert!(e.ends_with("and would merge the two nets: keep a fixed wire clear of other nets' shapes"), "{e}");
+        }
+    }
+
+    #[test]
+    fn a_fixed_wire_merges_from_a_shared_edge_on() {
+        // The met1 rail's lower edge is at y 2.48 um: a wire ending there shares the edge,
+        // one 5 nm short of it does not touch (the DRC checks judge its spacing).
+        let (layout, script) = xnx2_1_with("fixed met1 A 2.00 2.30 2.50 2.48\nfixed met1 A 2.00 2.30 2.50 2.475\nfixed met1 VPWR 2.00 2.30 2.50 2.48\n");
+        let [edge, short, own] = [0, 1, 2].map(|k| script.refuse_merging(&script.fixed[k], &layout));
+        assert!(edge.unwrap_err().message.contains("touches net VPWR's met1 at (0.00 2.48)-(6.44 2.96) um"));
+        assert!(short.is_ok() && own.is_ok(), "{short:?} {own:?}");
     }
 
     /// Routes a lab skeleton in `order` with the default router, as a student's script would.

@@ -56,3 +56,18 @@ name = "shared_tail_12"
 submission = "shared_tail_12"
 fails = ["build"]
 reason = { check = "build", contains = "still shares space after negotiating" }
+
+# A kept met1 wire of A over the VPWR rail (fixed_met1_on_rail/xnx2_1.route) once merged
+# into the rail and graded 8/8; a kept li1 one was refused only by the router, as a VPWR
+# terminal blocked by A. The builder now refuses both alike, at the script's line.
+[[case]]
+name = "fixed_met1_on_rail"
+submission = "fixed_met1_on_rail"
+fails = ["build"]
+reason = { check = "build", contains = "fixed_met1_on_rail/xnx2_1.route:7: the fixed met1 wire of net A at (2.00 2.50)-(2.50 2.90) um touches net VPWR's met1 at (0.00 2.48)-(6.44 2.96) um and would merge the two nets" }
+
+[[case]]
+name = "fixed_li1_on_rail"
+submission = "fixed_li1_on_rail"
+fails = ["build"]
+reason = { check = "build", contains = "fixed_li1_on_rail/xnx2_1.route:7: the fixed li1 wire of net A at (2.00 2.65)-(2.50 2.80) um touches net VPWR's li1 at" }

@@ -224,7 +224,7 @@ One statement per line:
 | `cost` | `<knob>=<n> ...` | path costs for every net (whole numbers, knobs below); a later `cost` line replaces an earlier one, knobs it does not set go back to their defaults |
 | `net` | `<net> [router=<router>] [<knob>=<n> ...]` | one net's router and costs; its knobs start from the `cost` line above it (write `cost` first). `share` and `growth` are refused here |
 | `block` | `<layer> <x0> <y0> <x1> <y1>` | a rectangle (um from the cell's lower-left corner, 5 nm grid, x0 < x1, y0 < y1) no net may use on that layer |
-| `fixed` | `<layer> <net> <x0> <y0> <x1> <y1>` | a wire of `net` kept as written; the routers connect to it and keep other nets clear of it |
+| `fixed` | `<layer> <net> <x0> <y0> <x1> <y1>` | a wire of `net` kept as written; the routers connect to it and keep other nets clear of it. One that touches a shape of another net on its layer (a rail, a pin, a contact, another fixed wire) is refused at its line: drawn, it would merge the two nets |
 
 Layers are `li1` and `met1`. Without a `router` line only the nets named by `order` or
 `net` are wired (by the negotiated router unless `net` says otherwise): a student
