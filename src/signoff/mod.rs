@@ -1,5 +1,5 @@
-//! Sign-off runners: placement in context, the abutment check, Magic and KLayout DRC, Magic extraction,
-//! netgen LVS, XOR uniqueness against the kit, and PNG rendering.
+//! Sign-off runners: placement in context, the abutment check, Magic and KLayout DRC, Magic extraction
+//! (with the place of any short between pins), netgen LVS, XOR uniqueness against the kit, and PNG rendering.
 //!
 //! Every runner takes a GDS file plus its top cell name, checks both before starting a
 //! tool, runs the tool to its end, and returns a typed, serialisable result
@@ -19,6 +19,7 @@ pub mod lvs;
 pub mod magic_drc;
 pub mod place;
 pub mod render;
+pub mod short;
 pub mod xor;
 
 pub use abut::{check_abutment, AbutCell, AbutmentReport};

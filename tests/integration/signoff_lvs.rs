@@ -1,8 +1,14 @@
 //! Slow tool tests of Magic extraction and netgen LVS on the kit inv_1 stand-in:
 //! `cargo test --release --test integration signoff_lvs::`. Matches as drawn; fails without a drain contact or
-//! against a reference with two pins swapped.
+//! against a reference with two pins swapped. On our own cells: a pin shorted to a rail is
+//! named where it meets the rail and the netlists are still written; Magic's names of
+//! unlabelled nets give points on those nets' own shapes.
+use crate::grade_support;
+use gatelabs::grade::flat_gds::GdsFile;
+use gatelabs::signoff::extract::magic_net_position;
+use gatelabs::signoff::short::Short;
 use gatelabs::signoff::{self, edit_gds, extract, kit, lvs, Edit, Rect};
-use gatelabs::tech::GdsLayer;
+use gatelabs::tech::{GdsLayer, Layer};
 use std::path::{Path, PathBuf};
 
 const INV: &str = "sky130_fd_sc_hd__inv_1";
@@ -145,4 +151,68 @@ fn bad_inputs_are_clear_errors() {
         .unwrap_err()
         .to_string();
     assert!(missing.contains("does not exist"), "{missing}");
+}
+
+#[test]
+fn a_pin_shorted_to_a_rail_is_named_where_it_meets_the_rail() {
+    let dir = test_dir("short_to_rail");
+    let reference = grade_support::reference_gds("xnx2_1", &dir);
+    let top = "gatelabs__xnx2_1";
+    let clean = extract(&reference, top, &dir.join("clean")).unwrap();
+    assert!(clean.shorts.is_empty(), "{:?}", clean.shorts);
+    // B's gate pad (li1, x 1.875-2.045) up into the li1 rail; B's met1 wire (y 1.80-1.94)
+    // up into the met1 rail. The met1 rail pin spans y 2.48-2.96.
+    let wires = [
+        ("li1", Layer::Li1, Rect::new(1.875, 1.90, 2.045, 2.70), (1.96, 2.48)),
+        ("met1", Layer::Met1, Rect::new(3.00, 1.80, 3.14, 2.60), (3.07, 2.48)),
+    ];
+    for (name, layer, rect, at) in wires {
+        let shorted = dir.join(format!("{name}.gds"));
+        edit_gds(&reference, top, &[Edit::Add { layer: layer.drawing(), rect }], &shorted).unwrap();
+        let ext = extract(&shorted, top, &dir.join(name)).unwrap();
+        assert_eq!(ext.shorts, [Short { pins: ["B".into(), "VPWR".into()], at: Some(at) }], "{name}");
+        assert_eq!(ext.shorts[0].describe(), format!("B and VPWR are shorted, at {}, 2.48 um", at.0));
+        for netlist in [&ext.lvs_spice, &ext.pex_spice, &ext.rc_spice] {
+            assert!(netlist.is_file(), "{name}: no {}", netlist.display());
+        }
+    }
+}
+
+/// The points of `names` (Magic's unlabelled nets) at `um_per_unit` that lie on no diff,
+/// poly or li1 shape of `top` in `gds`.
+fn points_off_shapes(names: &[String], um_per_unit: f64, gds: &std::path::Path, top: &str) -> Vec<String> {
+    let flat = GdsFile::read(gds).unwrap().flatten(top).unwrap();
+    let nm = |v: f64| v * 1000.0;
+    names
+        .iter()
+        .filter(|name| {
+            let (x, y) = magic_net_position(name, um_per_unit).unwrap();
+            ![Layer::Diff, Layer::Poly, Layer::Li1].iter().any(|l| flat.on(l.drawing()).any(|b| b.contains(nm(x), nm(y))))
+        })
+        .cloned()
+        .collect()
+}
+
+#[test]
+fn magic_names_of_unlabelled_nets_point_at_their_own_shapes() {
+    // lsup_1 labels only its pins: Q, QB and AB get Magic's names.
+    let dir = test_dir("magic_names");
+    let gds = grade_support::reference_gds("lsup_1", &dir);
+    let top = "gatelabs__lsup_1";
+    let ext = extract(&gds, top, &dir.join("ext")).unwrap();
+    assert_eq!(ext.um_per_unit, 0.005);
+    let text = std::fs::read_to_string(&ext.lvs_spice).unwrap();
+    let mut names: Vec<String> = text
+        .split_whitespace()
+        .filter(|w| magic_net_position(w, ext.um_per_unit).is_some())
+        .map(String::from)
+        .collect();
+    names.sort();
+    names.dedup();
+    assert!(names.len() >= 3, "{names:?}");
+    assert_eq!(points_off_shapes(&names, ext.um_per_unit, &gds, top), Vec::<String>::new());
+    // A scale off by a factor of two either way puts points off the layout.
+    for wrong in [ext.um_per_unit * 2.0, ext.um_per_unit / 2.0] {
+        assert!(!points_off_shapes(&names, wrong, &gds, top).is_empty(), "{wrong} um per unit");
+    }
 }

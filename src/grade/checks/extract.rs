@@ -1,6 +1,8 @@
 //! `extract`: Magic extraction into three netlists (devices only for LVS, with C, with R
 //! and C for simulation). Passes when the extracted subckt has every pin of the lab's
-//! reference netlist; reports the device and parasitic counts.
+//! reference netlist and no two pins are one net; reports the device and parasitic
+//! counts. Pins shorted together fail here, each short named with where it is, and the
+//! later checks still run on the netlists Magic wrote.
 use super::{Check, Context, Outcome, Problem};
 use crate::signoff::{self, extract::subckt_pins};
 use crate::tool::ToolError;
@@ -46,7 +48,10 @@ impl Check for Extract {
         if extraction.ports_made_from_labels {
             details.push("the GDS had no pin ports; every label was made a port".into());
         }
-        let outcome = if missing.is_empty() {
+        let shorts: Vec<String> = extraction.shorts.iter().map(|s| s.describe()).collect();
+        let outcome = if !shorts.is_empty() {
+            Outcome::fail(format!("{} ({counts})", shorts.join("; ")))
+        } else if missing.is_empty() {
             Outcome::pass(format!("extracted with parasitics: {counts}"))
         } else {
             Outcome::fail(format!("extracted subckt lacks pins {} ({counts})", missing.join(", ")))

@@ -2,9 +2,10 @@
 //! netlist. A failure's reason names the first cause in the order a person fixes them:
 //! device counts by model, then devices wired differently (the nets that differ), then
 //! device properties (W, L, nf: layout value vs reference), then pins. Details list
-//! everything that differs, pins last.
+//! everything that differs, pins last. Nets Magic named itself (`a_119_47#`) are given
+//! with their point in um.
 use super::{Check, Context, Outcome, Problem};
-use crate::signoff::{self, LvsReport};
+use crate::signoff::{self, extract::locate_magic_names, LvsReport};
 use crate::tool::ToolError;
 
 pub struct Lvs;
@@ -27,11 +28,12 @@ impl Check for Lvs {
             Err(e) => return Ok(Outcome::fail(format!("netgen failed: {}", e.into_problem()?))),
         };
         let reference = file_name(&ctx.lab.netlist);
+        let located = |text: &str| locate_magic_names(text, extraction.um_per_unit);
         let outcome = if report.matched {
             Outcome::pass(format!("matches {reference}"))
         } else {
-            Outcome::fail(format!("does not match {reference}: {}", first_cause(&report)))
-                .with_details(report.summary().lines().map(String::from))
+            Outcome::fail(located(&format!("does not match {reference}: {}", first_cause(&report))))
+                .with_details(report.summary().lines().map(located))
         };
         Ok(outcome.with_file(report.report_file))
     }

@@ -157,6 +157,16 @@ impl<'a> Context<'a> {
         self.layout.clone().ok_or_else(|| Outcome::blocked("build"))
     }
 
+    /// The extracted netlists to simulate, or the outcome to report when there are none or
+    /// when two pins are one net in them (each pin's source would drive the other's).
+    pub fn simulable(&self) -> Result<&Extraction, Outcome> {
+        match &self.extraction {
+            Some(extraction) if extraction.shorts.is_empty() => Ok(extraction),
+            Some(_) => Err(Outcome::fail("not run: `extract` found pins shorted together, and a simulation would drive both")),
+            None => Err(Outcome::blocked("extract")),
+        }
+    }
+
     /// The kit edge screen of the built layout, run on first use; the outer error stops
     /// the grading, the inner one is the outcome to report.
     pub fn edge_screen(&self) -> Result<Result<&EdgeScreen, Outcome>, ToolError> {

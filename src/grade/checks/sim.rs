@@ -19,8 +19,9 @@ impl Check for Sim {
     }
 
     fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
-        let Some(extraction) = &ctx.extraction else {
-            return Ok(Outcome::blocked("extract"));
+        let extraction = match ctx.simulable() {
+            Ok(extraction) => extraction,
+            Err(not_run) => return Ok(not_run),
         };
         let netlist = &extraction.rc_spice;
         let Some(ports) = std::fs::read_to_string(netlist).ok().and_then(|t| subckt_pins(&t, &ctx.lab.cell)) else {

@@ -71,3 +71,20 @@ name = "fixed_li1_on_rail"
 submission = "fixed_li1_on_rail"
 fails = ["build"]
 reason = { check = "build", contains = "fixed_li1_on_rail/xnx2_1.route:7: the fixed li1 wire of net A at (2.00 2.65)-(2.50 2.80) um touches net VPWR's li1 at" }
+
+# B shorted to VPWR on li1: a wire from B's gate pad (x 1.875-2.045) up into the li1
+# rail. Magic once crashed in resistance extraction on the second name of the shorted
+# net ("extract.tcl did not finish" and a Magic dump); now extraction finishes, names
+# the short where the wire enters the rail band (met1 rail pin, y 2.48-2.96), and LVS
+# runs on the netlist Magic wrote. The wire is 0.07 um from its li1 neighbours (li.3).
+[[case]]
+name = "b_shorted_to_vpwr"
+made = "edit"
+edits = [{ op = "add", layer = [67, 20], box = [1.875, 1.90, 2.045, 2.70] }]
+fails = ["drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+passes = ["build", "template"]
+reason = [
+  { check = "extract", contains = "B and VPWR are shorted, at 1.96, 2.48 um" },
+  { check = "lvs", contains = "nets that differ: B in the layout, B, VPWR in the reference" },
+  { check = "sim", contains = "not run: `extract` found pins shorted together" },
+]
