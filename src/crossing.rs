@@ -3,8 +3,9 @@
 //! from 0 to its domain's supply (VDDL for an up-shifter, VDDH for a down-shifter) and
 //! back; the output must flip both ways within the hold time, swing to at least 90 % of
 //! its own domain's supply high and at most 10 % low, and the supplies' static current
-//! after each flip is reported. A shifter whose pull-down cannot overpower its
-//! cross-coupled loads never flips and fails here.
+//! after each flip is reported (and judged against a limit when one is given: a lab's).
+//! A shifter whose pull-down cannot overpower its cross-coupled loads never flips and
+//! fails here; one whose loads never turn off flips but draws current at rest.
 //!
 //! One ngspice session per process (models loaded once), processes in parallel, each in
 //! its own run folder. The cell may be a student's: each transient stops after a count of
@@ -89,8 +90,14 @@ pub struct FlipPoint {
 }
 
 impl FlipPoint {
-    /// Problems at this point, empty when it flips both ways with full swing.
-    pub fn problems(&self) -> Vec<String> {
+    /// The larger static current of the two supplies, nA.
+    pub fn static_na(&self) -> Option<f64> {
+        Some(self.static_high_na?.max(self.static_low_na?))
+    }
+
+    /// Problems at this point, empty when it flips both ways with full swing and, given a
+    /// limit, draws no more static current than `static_limit_na` from either supply.
+    pub fn problems(&self, static_limit_na: Option<f64>) -> Vec<String> {
         let mut p = Vec::new();
         let supply = self.out_volts;
         if self.stopped {
@@ -110,6 +117,11 @@ impl FlipPoint {
             Some(v) if v <= SWING_LOW * supply => {}
             v => p.push(format!("low level {v:?} V above {SWING_LOW} x {supply} V")),
         }
+        match (static_limit_na, self.static_na()) {
+            (Some(limit), Some(i)) if i > limit => p.push(format!("static current {i:.2} nA above the limit of {limit} nA")),
+            (Some(_), None) => p.push("no static current measured".to_string()),
+            _ => {}
+        }
         p
     }
 
@@ -123,6 +135,8 @@ impl FlipPoint {
 pub struct FlipReport {
     pub high_volts: f64,
     pub points: Vec<FlipPoint>,
+    /// Most static current a point may draw from either supply, nA; None: only reported.
+    pub static_limit_na: Option<f64>,
 }
 
 fn worst<F: Fn(&FlipPoint) -> Option<f64>>(points: &[FlipPoint], f: F) -> Option<(f64, &FlipPoint)> {
@@ -131,7 +145,7 @@ fn worst<F: Fn(&FlipPoint) -> Option<f64>>(points: &[FlipPoint], f: F) -> Option
 
 impl FlipReport {
     pub fn failures(&self) -> Vec<String> {
-        self.points.iter().flat_map(|p| p.problems().into_iter().map(move |m| format!("{}: {m}", p.name()))).collect()
+        self.points.iter().flat_map(|p| p.problems(self.static_limit_na).into_iter().map(move |m| format!("{}: {m}", p.name()))).collect()
     }
     pub fn passed(&self) -> bool {
         !self.points.is_empty() && self.failures().is_empty()
@@ -145,10 +159,13 @@ impl FlipReport {
     }
     /// Largest static current from either supply and where, nA.
     pub fn worst_static(&self) -> Option<(f64, &FlipPoint)> {
-        worst(&self.points, |p| match (p.static_high_na, p.static_low_na) {
-            (Some(h), Some(l)) => Some(h.max(l)),
-            _ => None,
-        })
+        worst(&self.points, FlipPoint::static_na)
+    }
+
+    /// The worst static current and its point when it is above the limit.
+    pub fn static_over_limit(&self) -> Option<(f64, &FlipPoint)> {
+        let limit = self.static_limit_na?;
+        self.worst_static().filter(|(i, _)| *i > limit)
     }
 
     pub fn summary(&self) -> String {
@@ -302,7 +319,7 @@ pub fn check_shifter(netlist: &Path, top: &str, roles: &ShifterPins, sweep: &Swe
     for r in per_process {
         points.extend(r?);
     }
-    Ok(FlipReport { high_volts: sweep.high_volts, points })
+    Ok(FlipReport { high_volts: sweep.high_volts, points, static_limit_na: None })
 }
 
 /// `gatelabs crossing`: build, extract (R and C) and sweep level-shifter cells.
@@ -416,15 +433,30 @@ mod tests {
 
     #[test]
     fn a_missing_flip_or_a_weak_level_fails() {
-        assert!(point(Some(100.0), 1.8).problems().is_empty());
-        assert!(point(None, 1.8).problems()[0].contains("never rose"));
-        assert!(point(Some(100.0), 1.5).problems()[0].contains("high level"));
+        assert!(point(Some(100.0), 1.8).problems(None).is_empty());
+        assert!(point(None, 1.8).problems(None)[0].contains("never rose"));
+        assert!(point(Some(100.0), 1.5).problems(None)[0].contains("high level"));
         let stopped = FlipPoint { stopped: true, ..point(Some(100.0), 1.8) };
-        assert!(stopped.problems()[0].contains("time-point limit"), "{:?}", stopped.problems());
-        let r = FlipReport { high_volts: 1.8, points: vec![point(Some(100.0), 1.8), point(Some(300.0), 1.8)] };
+        assert!(stopped.problems(None)[0].contains("time-point limit"), "{:?}", stopped.problems(None));
+        let r = FlipReport { high_volts: 1.8, points: vec![point(Some(100.0), 1.8), point(Some(300.0), 1.8)], static_limit_na: None };
         assert!(r.passed());
         assert_eq!(r.worst_flip().unwrap().0, 300.0);
-        assert!(!FlipReport { high_volts: 1.8, points: vec![] }.passed());
+        assert!(!FlipReport { high_volts: 1.8, points: vec![], static_limit_na: None }.passed());
+    }
+
+    #[test]
+    fn static_current_above_the_limit_fails_at_its_point() {
+        // lsup_1's reference drew at most 1.09 nA (ff 125 C, VDDL 1.8 V).
+        let worst = FlipPoint { process: "ff", temperature_c: 125.0, low_volts: 1.8, static_high_na: Some(1.09), ..point(Some(100.0), 1.8) };
+        let report = |limit| FlipReport { high_volts: 1.8, points: vec![point(Some(100.0), 1.8), worst.clone()], static_limit_na: Some(limit) };
+        assert!(report(1.09).passed() && report(1.09).static_over_limit().is_none());
+        let below = report(1.08);
+        assert!(!below.passed());
+        assert_eq!(below.failures(), ["ff  125 C VDDL 1.8 V: static current 1.09 nA above the limit of 1.08 nA"]);
+        assert_eq!(below.static_over_limit().map(|(i, p)| (i, p.name())), Some((1.09, worst.name())));
+        let unmeasured = FlipPoint { static_low_na: None, ..point(Some(100.0), 1.8) };
+        assert_eq!(unmeasured.problems(Some(1.0)), ["no static current measured"]);
+        assert!(unmeasured.problems(None).is_empty());
     }
 
     #[test]

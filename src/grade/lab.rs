@@ -9,6 +9,7 @@
 //! # low_supply_volts = 1.0  # level shifters: VDDL, which the inputs swing to
 //! # down_shifter = true     # ... unless the outputs are in the VDDL domain instead
 //! # high_inputs = ["SLEEP"] # inputs on VPWR even so (an isolation enable)
+//! # static_current_limit_na = 11.0  # level shifters: most current at rest, either supply
 //! netlist = "../../cells/tg_1/tg_1.cdl"
 //! model = "../../cells/tg_1/tg_1.v"
 //! inputs = ["A", "EN", "EN_B"]
@@ -80,6 +81,8 @@ struct LabFile {
     down_shifter: bool,
     #[serde(default)]
     high_inputs: Vec<String>,
+    #[serde(default)]
+    static_current_limit_na: Option<f64>,
 }
 
 /// A loaded, checked lab.
@@ -107,6 +110,9 @@ pub struct Lab {
     /// Inputs that swing to VPWR in a level-shifter lab all the same (an isolation enable);
     /// the contention sweep holds them at 0.
     pub high_inputs: Vec<String>,
+    /// A level shifter's limit on the static current it draws from either supply at any
+    /// point of the contention sweep, nA (every level-shifter lab states one).
+    pub static_current_limit_na: Option<f64>,
 }
 
 /// The labs folder shipped with the project.
@@ -137,6 +143,7 @@ impl Lab {
             low_supply_volts: raw.low_supply_volts,
             down_shifter: raw.down_shifter,
             high_inputs: raw.high_inputs,
+            static_current_limit_na: raw.static_current_limit_na,
             dir,
         };
         lab.validate().with_context(|| format!("{}", file.display()))?;
@@ -181,6 +188,12 @@ impl Lab {
             if !(0.0..1.0).contains(&o.vol_max) || !(0.0..=1.0).contains(&o.voh_min) || o.vol_max >= o.voh_min {
                 bail!("output {}: need 0 <= vol_max < voh_min <= 1, found {} and {}", o.name, o.vol_max, o.voh_min);
             }
+        }
+        match (self.low_supply_volts, self.static_current_limit_na) {
+            (Some(_), None) => bail!("a level-shifter lab (low_supply_volts) needs static_current_limit_na"),
+            (None, Some(_)) => bail!("static_current_limit_na is for level-shifter labs (with low_supply_volts)"),
+            (_, Some(limit)) if !(limit > 0.0) => bail!("static_current_limit_na must be above 0, found {limit}"),
+            _ => {}
         }
         for file in [&self.netlist, &self.model] {
             if !file.is_file() {
@@ -254,6 +267,7 @@ mod tests {
             low_supply_volts: None,
             down_shifter: false,
             high_inputs: Vec::new(),
+            static_current_limit_na: None,
         }
     }
 
@@ -265,6 +279,20 @@ mod tests {
             [[false, false, true], [false, true, false], [true, false, true], [true, true, false]]
         );
         assert_eq!(lab(&[]).vectors().len(), 8);
+    }
+
+    #[test]
+    fn every_level_shifter_lab_states_a_static_current_limit() {
+        let shifter = Lab { low_supply_volts: Some(1.0), ..lab(&[]) };
+        assert!(shifter.validate().unwrap_err().to_string().contains("needs static_current_limit_na"));
+        let zero = Lab { static_current_limit_na: Some(0.0), ..shifter.clone() };
+        assert!(zero.validate().unwrap_err().to_string().contains("must be above 0"));
+        let stray = Lab { static_current_limit_na: Some(11.0), ..lab(&[]) };
+        assert!(stray.validate().unwrap_err().to_string().contains("is for level-shifter labs"));
+        for name in Lab::names(&default_labs_dir()) {
+            let loaded = Lab::load(&default_labs_dir(), &name).unwrap();
+            assert_eq!(loaded.low_supply_volts.is_some(), loaded.static_current_limit_na.is_some(), "{name}");
+        }
     }
 
     #[test]

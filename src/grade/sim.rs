@@ -356,6 +356,7 @@ mod tests {
             low_supply_volts: None,
             down_shifter: false,
             high_inputs: Vec::new(),
+            static_current_limit_na: None,
         }
     }
 

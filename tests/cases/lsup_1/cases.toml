@@ -39,3 +39,20 @@ submission = "../../../labs/lsup_1"
 fails = ["lvs", "sim", "contention"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
+
+# The cross-coupled loads drawn diode-connected (see diode_loads/lsup_1.sym): X still
+# flips both ways with full swing at every sweep point, but the load of the pulled-down
+# side never turns off, so VPWR feeds 28-63 uA at rest, far above the lab's 11 nA limit
+# (once this case passed contention). LVS names the two load nets by Magic's own names,
+# each with its point: the lower-left corners of the QB and Q diffusions of the input
+# nfets (columns at x 2.68 and 1.72, diffusion from y 0.235).
+[[case]]
+name = "diode_loads"
+submission = "diode_loads"
+fails = ["lvs", "sim", "contention"]
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
+reason = [
+  { check = "contention", contains = "nA at ff  125 C VDDL 1.8 V is above the lab's limit of 11 nA (45 of 45 sweep points fail)" },
+  { check = "lvs", contains = "a_503_47# (at 2.515, 0.235 um)" },
+  { check = "lvs", contains = "a_311_47# (at 1.555, 0.235 um)" },
+]

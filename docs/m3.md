@@ -189,9 +189,24 @@ lsup_2, lsdn_1, lsiso_1, isolo_1 and isohi_1; grader cases in `tests/cases/<cell
 `tests/integration/grade_cases.rs`. Grader additions: `low_supply_volts` in lab.toml (VDDL driven at
 that voltage, inputs swing to it; 1.0 V for the shifters; with `down_shifter` the inputs
 swing to VPWR and the outputs are judged against VDDL; `high_inputs` keeps an isolation
-enable on VPWR), DRC beside kit rows for
+enable on VPWR; `static_current_limit_na`, required of every shifter lab, caps the
+static current at every sweep point), DRC beside kit rows for
 double-height submissions, and a `contention` check (the sweep above; other labs pass it
 with "not a level shifter").
+
+Static-current limits (`gatelabs crossing` on the references: worst static current from
+either supply over the 45 points; limit ten times that, rounded up to a whole nA):
+
+| lab | reference worst | at | limit |
+|---|---|---|---|
+| lsup_1 | 1.09 nA | ff 125 C, VDDL 1.8 V | 11 nA |
+| lsup_2 | 1.80 nA | ff 125 C, VDDL 1.8 V | 18 nA |
+| lsdn_1 | 108.55 nA | ss -40 C, VDDL 1.0 V (X still settling: 0.951 of 1.0 V at the end of the hold) | 1086 nA |
+| lsiso_1 | 1.09 nA | ff 125 C, VDDL 1.8 V | 11 nA |
+
+lsup_1 with its cross-coupled loads drawn diode-connected (grader case `diode_loads`)
+flips with full swing everywhere but draws 28-63 uA at rest: it passed contention before
+the limit and fails it now.
 
 - lsup_1: reference passes all 8 checks; `vddl_via_cut` (the via onto the VDDL pfet's
   source removed) fails lvs and contention (its 2 ns-vector simulation still passes: the
