@@ -3,9 +3,10 @@ SHELL := /bin/bash
 # Debian's Rust, linked there by scripts/install.sh (scripts/toolchain.sh): no rustup, no home.
 export PATH := $(CURDIR)/build/toolchain/bin:$(PATH)
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
+LABS := $(sort $(patsubst labs/%/,%,$(dir $(wildcard labs/*/lab.toml))))
 GATELABS := target/release/gatelabs
 
-.PHONY: all install cells libs check test temps bench measure block adders chains domains blocks-refresh
+.PHONY: all install cells libs check test temps bench measure block adders chains domains blocks-refresh quality
 all: install cells check
 
 install:
@@ -27,6 +28,14 @@ check: cells
 
 test: install
 	@bash scripts/test.sh
+
+# Each lab's reference figures for the quality score (labs/<lab>/quality.toml: width in
+# sites, worst delay and energy at tt 27 C), from grading its reference cells/<lab>;
+# `make quality LABS=tg_1` rewrites only tg_1's. The grader tests regenerate them into build/.
+quality: $(GATELABS)
+	@for lab in $(LABS); do \
+		$(GATELABS) grade --lab $$lab cells/$$lab --out build/quality --write-figures labs/$$lab/quality.toml > /dev/null || exit 1; \
+	done
 
 # Each cell's Liberty files at all nine corners, into its own folder; `make temps CELLS=tg_1`
 # rewrites only tg_1's files.

@@ -2,8 +2,10 @@
 //!
 //! A [`lab::Lab`] says what the cell must be; a [`submission::Submission`] is what a
 //! student handed in; the [`checks`] (build, template, DRC with Magic and KLayout,
-//! extraction, LVS, simulation) each give a score from 0 to 1 with a reason; [`report`]
-//! shows them as a table, JSON or a CSV gradebook. Expected outputs come from the lab's
+//! extraction, LVS, simulation) each give a score from 0 to 1 with a reason; beside them,
+//! the [`quality`] score rates the layout's width, delay and energy against the lab's
+//! reference without changing pass/fail; [`report`] shows them as a table, JSON or a CSV
+//! gradebook. Expected outputs come from the lab's
 //! Verilog model ([`expect`]), simulated levels from ngspice ([`sim`]). A folder of
 //! submissions is graded in parallel. Scratch files go to `<out>/<lab>/<submission>/`.
 //!
@@ -13,6 +15,7 @@ pub mod checks;
 pub mod expect;
 pub mod flat_gds;
 pub mod lab;
+pub mod quality;
 pub mod report;
 pub mod sim;
 pub mod submission;
@@ -22,6 +25,7 @@ use checks::{CheckResult, Context};
 use expect::ExpectedVector;
 use indicatif::{ProgressBar, ProgressStyle};
 use lab::Lab;
+use quality::{Quality, ReferenceFigures};
 use rayon::prelude::*;
 use serde::Serialize;
 use crate::tool::{self, ToolError};
@@ -49,6 +53,10 @@ pub struct GradeArgs {
     /// Folder of lab definitions [default: the project's labs/]
     #[arg(long)]
     pub labs: Option<PathBuf>,
+    /// Write the submission's quality figures to this file (the lab's reference figures,
+    /// `make quality`); refused unless every check passes
+    #[arg(long)]
+    pub write_figures: Option<PathBuf>,
 }
 
 /// All checks of one submission.
@@ -58,6 +66,8 @@ pub struct Grade {
     pub submission: String,
     pub path: PathBuf,
     pub checks: Vec<CheckResult>,
+    /// Beside the checks: counts in neither [`Grade::total`] nor [`Grade::passed`].
+    pub quality: Quality,
     /// External tool processes the checks started.
     pub tool_runs: usize,
     /// Wall-clock time, for reports only.
@@ -75,6 +85,10 @@ impl Grade {
     pub fn check(&self, name: &str) -> Option<&CheckResult> {
         self.checks.iter().find(|c| c.check == name)
     }
+    /// The first check that failed, if any.
+    pub fn first_failure(&self) -> Option<&CheckResult> {
+        self.checks.iter().find(|c| !c.passed)
+    }
 }
 
 /// A lab ready to grade: its definition and the model's expected outputs.
@@ -83,18 +97,21 @@ pub struct Grader {
     pub expected: Vec<ExpectedVector>,
     /// The order the simulation applies the vectors in ([`sim::sequence`]).
     pub sequence: Vec<usize>,
+    /// The lab's reference figures for the quality score; None until `make quality` wrote them.
+    pub reference: Option<ReferenceFigures>,
     /// Scratch files go to `<out_dir>/<lab>/<submission>/`.
     pub out_dir: PathBuf,
 }
 
 impl Grader {
-    /// Loads lab `name` from `labs_dir`, runs its Verilog model once and plans the
-    /// simulation's vector sequence.
+    /// Loads lab `name` from `labs_dir` with its reference figures, runs its Verilog model
+    /// once and plans the simulation's vector sequence.
     pub fn new(labs_dir: &Path, name: &str, out_dir: &Path) -> Result<Grader> {
         let lab = Lab::load(labs_dir, name)?;
         let expected = expect::expected_outputs(&lab, &out_dir.join(name).join(".model"))?;
         let sequence = sim::sequence(&lab, &expected).with_context(|| format!("lab {name}"))?;
-        Ok(Grader { lab, expected, sequence, out_dir: out_dir.to_path_buf() })
+        let reference = ReferenceFigures::load(&lab)?;
+        Ok(Grader { lab, expected, sequence, reference, out_dir: out_dir.to_path_buf() })
     }
 
     /// Every check of the submission at `path`; also writes `report.txt` and
@@ -108,11 +125,13 @@ impl Grader {
         let runs_before = tool::runs_started_under(&work_dir);
         let mut ctx = Context::new(&self.lab, &self.expected, &self.sequence, &submission, work_dir.clone());
         let checks = checks::run_all(&mut ctx)?;
+        let quality = quality::assess(&checks, &ctx.measured, self.reference.as_ref(), &ReferenceFigures::path(&self.lab));
         let grade = Grade {
             lab: self.lab.name.clone(),
             submission: submission.name.clone(),
             path: path.to_path_buf(),
             checks,
+            quality,
             tool_runs: tool::runs_started_under(&work_dir) - runs_before,
             seconds: start.elapsed().as_secs_f64(),
         };
@@ -156,7 +175,11 @@ pub fn run(args: &GradeArgs) -> Result<()> {
     if !path.exists() {
         bail!("{} does not exist", path.display());
     }
-    let grades = if submission::is_batch(path, &grader.lab.name, &grader.lab.cell) {
+    let batch = submission::is_batch(path, &grader.lab.name, &grader.lab.cell);
+    if batch && args.write_figures.is_some() {
+        bail!("--write-figures takes one submission (the lab's reference), not the folder {}", path.display());
+    }
+    let grades = if batch {
         let entries = submission::batch_entries(path);
         if entries.is_empty() {
             bail!("{} holds no submissions (subfolders, .sym, .mag or .gds files)", path.display());
@@ -179,6 +202,12 @@ pub fn run(args: &GradeArgs) -> Result<()> {
             println!("{}", report::json(&grade)?);
         } else {
             print!("{}", report::table(&grade));
+        }
+        if let Some(file) = &args.write_figures {
+            let figures = ReferenceFigures::from_grade(&grade.checks, &grade.quality.measured)
+                .with_context(|| format!("no figures written to {}", file.display()))?;
+            figures.write(&grader.lab, file)?;
+            eprintln!("figures: {}", file.display());
         }
         vec![grade]
     };

@@ -1,7 +1,9 @@
-//! Showing grades: a readable table per submission, JSON, a one-line summary for the
-//! progress display, and the CSV gradebook (one row per submission, one score column per
-//! check).
+//! Showing grades: a readable table per submission (the checks, then the quality
+//! sub-scores), JSON, a one-line summary for the progress display, and the CSV gradebook
+//! (one row per submission: a score column per check, the total, the quality sub-scores
+//! and the first failing check's reason).
 use super::checks;
+use super::quality;
 use super::Grade;
 use anyhow::{Context, Result};
 use std::fmt::Write;
@@ -37,8 +39,15 @@ pub fn table(grade: &Grade) -> String {
             let _ = writeln!(t, "{indent}see {}", file.display());
         }
     }
+    let _ = writeln!(t, "{:<NAME_WIDTH$} {:>5}  {QUALITY_NOTE}", "quality", "score");
+    for s in &grade.quality.scores {
+        let _ = writeln!(t, "{:<NAME_WIDTH$} {:>5.2}  {}", s.name, s.score, s.reason);
+    }
     t
 }
+
+/// What the quality section's heading says of it.
+const QUALITY_NOTE: &str = "beside pass/fail: counts in neither the checks passed nor the score";
 
 /// `alice: 6.50 / 8 (fails lvs, sim) in 12.3 s, 31 tool runs`, for progress output.
 pub fn summary_line(grade: &Grade) -> String {
@@ -58,21 +67,32 @@ pub fn json<T: serde::Serialize>(value: &T) -> Result<String> {
     Ok(serde_json::to_string_pretty(value)?)
 }
 
-/// The gradebook: `submission,<check>...,total,passed`.
+/// The gradebook: `submission,<check>...,total,passed,quality_<sub-score>...,first_failure`,
+/// the last always quoted: `"<check>: <first line of its reason>"`, or empty when all pass.
 pub fn gradebook_csv(grades: &[Grade]) -> String {
     let mut csv = String::from("submission");
     for name in checks::names() {
         csv.push(',');
         csv.push_str(name);
     }
-    csv.push_str(",total,passed\n");
+    csv.push_str(",total,passed");
+    for name in quality::NAMES {
+        let _ = write!(csv, ",quality_{name}");
+    }
+    csv.push_str(",first_failure\n");
     for g in grades {
         csv.push_str(&csv_field(&g.submission));
         for name in checks::names() {
             let score = g.checks.iter().find(|c| c.check == name).map_or(0.0, |c| c.outcome.score);
             let _ = write!(csv, ",{score:.2}");
         }
-        let _ = writeln!(csv, ",{:.2},{}", g.total(), g.passed());
+        let _ = write!(csv, ",{:.2},{}", g.total(), g.passed());
+        for name in quality::NAMES {
+            let score = g.quality.scores.iter().find(|s| s.name == name).map_or(0.0, |s| s.score);
+            let _ = write!(csv, ",{score:.2}");
+        }
+        let failure = g.first_failure().map_or(String::new(), |c| format!("{}: {}", c.check, c.outcome.reason.lines().next().unwrap_or("")));
+        let _ = writeln!(csv, ",{}", quoted(&failure));
     }
     csv
 }
@@ -87,10 +107,15 @@ pub fn write_gradebook(path: &Path, grades: &[Grade]) -> Result<()> {
 /// A CSV field, quoted when it holds a comma, quote or line break.
 fn csv_field(s: &str) -> String {
     if s.contains([',', '"', '\n', '\r']) {
-        format!("\"{}\"", s.replace('"', "\"\""))
+        quoted(s)
     } else {
         s.to_string()
     }
+}
+
+/// A CSV field in quotes, its quotes doubled.
+fn quoted(s: &str) -> String {
+    format!("\"{}\"", s.replace('"', "\"\""))
 }
 
 #[cfg(test)]
@@ -102,5 +127,6 @@ mod tests {
         assert_eq!(csv_field("alice"), "alice");
         assert_eq!(csv_field("a,b"), "\"a,b\"");
         assert_eq!(csv_field("say \"hi\""), "\"say \"\"hi\"\"\"");
+        assert_eq!(quoted("alice"), "\"alice\"");
     }
 }

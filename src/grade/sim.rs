@@ -12,6 +12,14 @@
 //! A student's circuit may make ngspice crawl (an oscillator, a node stepping ever finer):
 //! each corner's transient stops after a count of time points
 //! ([`session::time_point_limit`]), and its unreached samples fail.
+//!
+//! At the [`quality_corner`] the same run also measures what the quality score reads: the
+//! delay of every output edge of the sequence (each step whose vector moves a checked
+//! output from one level to the other) and the energy the cell and its loads draw from
+//! every source (supplies and input drivers) over the whole sequence. Every input of a step
+//! ramps over the same [`SLEW_PS`] from the step's start, so each changing input is at 50 %
+//! of its swing half a slew after the start; the delay runs from there to the output's
+//! first crossing of 50 % of its own supply, in the right direction, within the step.
 use super::expect::ExpectedVector;
 use super::lab::Lab;
 use crate::charz::corner::{Corner, Process};
@@ -33,6 +41,10 @@ const STEP_PS: f64 = 10.0;
 const MARKER: &str = "@@";
 /// Marks the line giving a corner's count of time points.
 const POINTS_MARKER: &str = "@@points";
+/// Marks the line giving an output edge's delay at the quality corner.
+const EDGE_MARKER: &str = "@@edge";
+/// Marks the line giving the energy drawn over the sequence at the quality corner.
+const ENERGY_MARKER: &str = "@@energy";
 /// Supply pins of the extracted subckt and the node each is tied to.
 const SUPPLIES: [(&str, &str); 4] = [("VPWR", "vpwr"), ("VPB", "vpwr"), ("VGND", "0"), ("VNB", "0")];
 /// The node a level shifter's VDDL port is tied to, at the lab's `low_supply_volts`.
@@ -40,7 +52,35 @@ const LOW_SUPPLY_NODE: &str = "vddl";
 
 /// The corners every lab is simulated at.
 pub fn corners() -> [Corner; 2] {
-    [Corner::new(Process::Tt, 27.0), Corner::new(Process::Ss, 125.0)]
+    [quality_corner(), Corner::new(Process::Ss, 125.0)]
+}
+
+/// The corner whose delays and energy the quality score reads: tt, 27 C.
+pub fn quality_corner() -> Corner {
+    Corner::new(Process::Tt, 27.0)
+}
+
+/// An output edge of the sequence at the [`quality_corner`]: step `step` applies vector
+/// `vector` after `after`, and the model moves `output` to the opposite level.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct OutputEdge {
+    pub step: usize,
+    pub vector: usize,
+    pub after: usize,
+    pub output: String,
+    pub rising: bool,
+    /// `A=0 B=1 -> A=1 B=1`: the inputs before and at the step.
+    pub inputs: String,
+    /// Input 50 % to output 50 %; None when the output did not cross within the step.
+    pub delay_ps: Option<f64>,
+}
+
+impl OutputEdge {
+    /// `Y rise at step 2 (A=0 EN=1 EN_B=0 -> A=1 EN=1 EN_B=0)`.
+    pub fn describe(&self) -> String {
+        let edge = if self.rising { "rise" } else { "fall" };
+        format!("{} {edge} at step {} ({})", self.output, self.step, self.inputs)
+    }
 }
 
 /// One output at one step of the sequence at one corner.
@@ -71,6 +111,11 @@ pub struct SimReport {
     pub time_points: BTreeMap<String, usize>,
     /// The most time points a corner's transient may take.
     pub time_point_limit: usize,
+    /// Every output edge of the sequence at the quality corner, in step order.
+    pub edges: Vec<OutputEdge>,
+    /// Energy drawn from every source over the sequence at the quality corner, fJ; None
+    /// when ngspice gave no value.
+    pub energy_fj: Option<f64>,
     /// Wall-clock time, for reports only.
     pub seconds: f64,
 }
@@ -154,6 +199,9 @@ pub fn simulate(
         let bound = session::time_point_stop(stop_ns * 1e-9, STEP_PS * 1e-12);
         writeln!(deck, "source {file}\n{bound}\ntran {STEP_PS}p {stop_ns}n")?;
         writeln!(deck, "let time_points = length(time)\necho \"{POINTS_MARKER} {} $&time_points\"", corner.name())?;
+        if corner == quality_corner() {
+            deck.push_str(&quality_measures(lab, expected, steps, &corner)?);
+        }
         for (step, &k) in steps.iter().enumerate() {
             for (output, want) in lab.outputs.iter().zip(&expected[k].outputs) {
                 if !output.checked || !matches!(want, '0' | '1') {
@@ -184,6 +232,16 @@ pub fn simulate(
     std::fs::write(dir.join("session.sp"), deck)?;
     let run = session::ngspice("session.sp", dir)?;
     std::fs::write(dir.join("ngspice.log"), run.text())?;
+    let edges = output_edges(lab, expected, steps)
+        .into_iter()
+        .map(|mut edge| {
+            // A crossing past the step's end belongs to a later step.
+            let within_ps = HOLD_NS * 1000.0 - SLEW_PS / 2.0;
+            edge.delay_ps = edge_value(&run.stdout, edge.step, &edge.output).map(|s| s * 1e12).filter(|&d| d <= within_ps);
+            edge
+        })
+        .collect();
+    let energy_fj = energy_value(&run.stdout, &quality_corner().name()).map(|joules| joules * 1e15);
     let samples = planned
         .into_iter()
         .map(|mut s| {
@@ -197,18 +255,81 @@ pub fn simulate(
         errors: error_lines(&run.text()),
         time_points: time_points(&run.stdout),
         time_point_limit,
+        edges,
+        energy_fj,
         seconds: run.seconds,
     })
 }
 
+/// Every output edge of `steps`: a checked output the model moves from 0 to 1 or back,
+/// with no delay measured yet.
+fn output_edges(lab: &Lab, expected: &[ExpectedVector], steps: &[usize]) -> Vec<OutputEdge> {
+    let mut edges = Vec::new();
+    for (step, pair) in steps.windows(2).enumerate().map(|(k, w)| (k + 1, w)) {
+        let (after, vector) = (pair[0], pair[1]);
+        for (o, output) in lab.outputs.iter().enumerate() {
+            let (before, now) = (expected[after].outputs[o], expected[vector].outputs[o]);
+            if output.checked && matches!((before, now), ('0', '1') | ('1', '0')) {
+                edges.push(OutputEdge {
+                    step,
+                    vector,
+                    after,
+                    output: output.name.clone(),
+                    rising: now == '1',
+                    inputs: format!("{} -> {}", expected[after].describe(lab), expected[vector].describe(lab)),
+                    delay_ps: None,
+                });
+            }
+        }
+    }
+    edges
+}
+
+/// The deck lines measuring, at the quality corner, each output edge's delay from the
+/// inputs' 50 % to the output's first crossing of 50 % in its direction after the step
+/// starts, and the energy from every source.
+fn quality_measures(lab: &Lab, expected: &[ExpectedVector], steps: &[usize], corner: &Corner) -> Result<String> {
+    let mut m = String::new();
+    let half = output_supply(lab, corner) / 2.0;
+    for edge in output_edges(lab, expected, steps) {
+        let name = format!("e{}_{}", edge.step, edge.output.to_lowercase());
+        let direction = if edge.rising { "rise" } else { "fall" };
+        let start_ps = edge.step as f64 * HOLD_NS * 1000.0;
+        let input_half_ps = start_ps + SLEW_PS / 2.0;
+        writeln!(m, "meas tran {name} trig at={input_half_ps}p targ v({}) val={half} {direction}=1 td={start_ps}p", output_node(&edge.output))?;
+        writeln!(m, "echo \"{EDGE_MARKER} {} {} $&{name}\"", edge.step, edge.output)?;
+    }
+    // Power into the circuit from each source: a source delivering current has i < 0.
+    let mut sources = vec![("vpwr".to_string(), "vsupply".to_string())];
+    if lab.low_supply_volts.is_some() {
+        sources.push((LOW_SUPPLY_NODE.to_string(), "vlow".to_string()));
+    }
+    sources.extend(lab.inputs.iter().map(|pin| (input_node(pin), format!("v{}", input_node(pin)))));
+    let power: Vec<String> = sources.iter().map(|(node, source)| format!("v({node})*i({source})")).collect();
+    writeln!(m, "let source_power = -({})", power.join(" + "))?;
+    // The trapezoid sum over the simulator's points (`meas ... integ` gave 0.3 % less on tg_1).
+    writeln!(m, "let source_energy = integ(source_power)")?;
+    writeln!(m, "let energy = source_energy[length(source_energy) - 1]")?;
+    writeln!(m, "echo \"{ENERGY_MARKER} {} $&energy\"", corner.name())?;
+    Ok(m)
+}
+
 /// The `@@points corner count` lines: time points by corner.
 fn time_points(stdout: &str) -> BTreeMap<String, usize> {
-    session::output_lines(stdout)
-        .filter_map(|line| {
-            let mut fields = line.trim().strip_prefix(POINTS_MARKER)?.split_whitespace();
-            Some((fields.next()?.to_string(), fields.next()?.parse().ok()?))
+    marked(stdout, POINTS_MARKER)
+        .filter_map(|fields| match fields[..] {
+            [corner, count] => Some((corner.to_string(), count.parse().ok()?)),
+            _ => None,
         })
         .collect()
+}
+
+/// The fields after `marker` of each output line whose first word is `marker`.
+fn marked<'a>(stdout: &'a str, marker: &'a str) -> impl Iterator<Item = Vec<&'a str>> + 'a {
+    session::output_lines(stdout).filter_map(move |line| {
+        let mut words = line.split_whitespace();
+        (words.next() == Some(marker)).then(|| words.collect())
+    })
 }
 
 /// The supply an output swings to: VPWR, or a down-shifter's low supply.
@@ -293,14 +414,27 @@ fn circuit(
     Ok(c)
 }
 
+/// The delay (s) on the `@@edge step output delay` line, if it holds a number.
+fn edge_value(stdout: &str, step: usize, output: &str) -> Option<f64> {
+    marked(stdout, EDGE_MARKER).find_map(|fields| match fields[..] {
+        [k, o, value] if k.parse() == Ok(step) && o == output => value.parse().ok(),
+        _ => None,
+    })
+}
+
+/// The energy (J) on the `@@energy corner value` line, if it holds a number.
+fn energy_value(stdout: &str, corner: &str) -> Option<f64> {
+    marked(stdout, ENERGY_MARKER).find_map(|fields| match fields[..] {
+        [c, value] if c == corner => value.parse().ok(),
+        _ => None,
+    })
+}
+
 /// The value of the `@@ corner step output value` line, if it holds a number.
 fn find_value(stdout: &str, corner: &str, step: usize, output: &str) -> Option<f64> {
-    session::output_lines(stdout).find_map(|line| {
-        let fields: Vec<&str> = line.trim().strip_prefix(MARKER)?.split_whitespace().collect();
-        match fields[..] {
-            [c, k, o, value] if c == corner && k.parse() == Ok(step) && o == output => value.parse().ok(),
-            _ => None,
-        }
+    marked(stdout, MARKER).find_map(|fields| match fields[..] {
+        [c, k, o, value] if c == corner && k.parse() == Ok(step) && o == output => value.parse().ok(),
+        _ => None,
     })
 }
 
@@ -333,11 +467,35 @@ mod tests {
     }
 
     #[test]
+    fn edge_delays_and_the_energy_are_read_by_their_markers_only() {
+        let out = "@@edge 2 Y 4.8277E-11\n@@edge 3 Y $&e3_y\n@@ tt_027C_1v80 2 Y 1.79\n@@energy tt_027C_1v80 1.70711E-14\n";
+        assert_eq!(edge_value(out, 2, "Y"), Some(4.8277e-11));
+        assert_eq!(edge_value(out, 3, "Y"), None, "a failed measure has no value");
+        assert_eq!(edge_value(out, 2, "X"), None);
+        assert_eq!(energy_value(out, "tt_027C_1v80"), Some(1.70711e-14));
+        assert_eq!(energy_value(out, "ss_125C_1v60"), None);
+        assert_eq!(find_value(out, "tt_027C_1v80", 2, "Y"), Some(1.79), "`@@` lines are not `@@edge` lines");
+    }
+
+    #[test]
+    fn an_output_edge_is_a_checked_level_reached_from_the_opposite_one() {
+        // A tristate buffer: Y = A while B=1; steps 3 (A=1 B=1), 1 (A=0 B=1), 0 (z), 3.
+        let tristate = expected(&["z0z1"]);
+        let edges = output_edges(&lab(&["Y"]), &tristate, &[3, 1, 0, 3]);
+        let seen: Vec<(usize, bool, &str)> = edges.iter().map(|e| (e.step, e.rising, e.inputs.as_str())).collect();
+        assert_eq!(seen, [(1, false, "A=1 B=1 -> A=0 B=1")], "no edge into or out of z");
+        assert_eq!(edges[0].describe(), "Y fall at step 1 (A=1 B=1 -> A=0 B=1)");
+        let mut unchecked = lab(&["Y"]);
+        unchecked.outputs[0].checked = false;
+        assert!(output_edges(&unchecked, &tristate, &[3, 1]).is_empty());
+    }
+
+    #[test]
     fn a_corner_that_reached_the_time_point_limit_is_named() {
         let out = "@@points tt_027C_1v80 1632\n@@ tt_027C_1v80 1 Y 1.79\n Reference value :  1.2e-09\r@@points ss_125C_1v60 32640\n";
         let time_points = time_points(out);
         assert_eq!(time_points.len(), 2);
-        let report = SimReport { samples: Vec::new(), errors: Vec::new(), time_points, time_point_limit: 32640, seconds: 0.0 };
+        let report = SimReport { samples: Vec::new(), errors: Vec::new(), time_points, time_point_limit: 32640, edges: Vec::new(), energy_fj: None, seconds: 0.0 };
         assert_eq!(report.stopped_corners(), ["ss_125C_1v60"]);
     }
 

@@ -10,15 +10,18 @@ use gatelabs::tool::ToolError;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// The build fails saying `text`, every later check is reported as not run, and grading
-/// started `tool_runs` tool processes.
+/// The build fails saying `text`, every later check is reported as not run because the
+/// build failed, no quality sub-score scores, and grading started `tool_runs` tool processes.
 fn assert_build_fails_with(grade: Result<Grade, ToolError>, text: &str, tool_runs: usize) {
     let grade = grade.expect("bad input is graded, not an infrastructure error");
     let build = grade.check("build").unwrap();
     assert!(!build.passed && build.outcome.reason.contains(text), "build says: {}", build.outcome.reason);
     assert_eq!(grade.checks.len(), gatelabs::grade::checks::names().len(), "every check is reported");
     for c in &grade.checks[1..] {
-        assert!(!c.passed && c.outcome.reason.starts_with("not run"), "{}: {}", c.check, c.outcome.reason);
+        assert!(!c.passed && c.outcome.score == 0.0 && c.outcome.reason == "not run: build failed", "{}: {}", c.check, c.outcome.reason);
+    }
+    for s in &grade.quality.scores {
+        assert_eq!((s.score, s.reason.as_str()), (0.0, "not run: build failed"), "quality {}", s.name);
     }
     assert_eq!(grade.tool_runs, tool_runs, "{}: tool runs started", grade.submission);
 }

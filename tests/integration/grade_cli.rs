@@ -24,6 +24,11 @@ fn the_reference_passes_with_exit_status_zero_and_reports_json() {
     let checks = grade["checks"].as_array().unwrap();
     assert_eq!(checks.len(), gatelabs::grade::checks::names().len());
     assert!(checks.iter().all(|c| c["passed"] == true && c["score"] == 1.0), "{grade:#}");
+    let quality = grade["quality"]["scores"].as_array().unwrap();
+    let names: Vec<&str> = quality.iter().map(|s| s["name"].as_str().unwrap()).collect();
+    assert_eq!(names, gatelabs::grade::quality::NAMES);
+    assert!(quality.iter().all(|s| s["score"] == 1.0), "the reference against its own figures: {grade:#}");
+    assert_eq!(grade["quality"]["measured"]["width_sites"], 4, "{grade:#}");
 }
 
 #[test]
@@ -43,8 +48,15 @@ fn a_folder_is_graded_into_a_gradebook_and_fails_when_one_submission_fails() {
     assert!(stdout.contains("submission alice") && stdout.contains("is empty"), "{stdout}");
     let csv = std::fs::read_to_string(dir.join("gradebook.csv")).expect("gradebook beside the folder");
     let rows: Vec<&str> = csv.lines().collect();
-    assert_eq!(rows[0], "submission,build,template,drc_magic,drc_klayout,extract,lvs,sim,contention,total,passed");
-    assert_eq!(rows[1], "alice,1.00,1.00,1.00,1.00,1.00,1.00,1.00,1.00,8.00,true");
-    assert_eq!(rows[2], "bob,0.00,0.00,0.00,0.00,0.00,0.00,0.00,0.00,0.00,false");
-    assert!(rows[3].starts_with("carol.gds,0.00,"), "{csv}");
+    assert_eq!(
+        rows[0],
+        "submission,build,template,drc_magic,drc_klayout,extract,lvs,sim,contention,total,passed,quality_width,quality_delay,quality_energy,first_failure"
+    );
+    // The reference against its own figures; nothing failed, so the reason field is empty.
+    assert_eq!(rows[1], "alice,1.00,1.00,1.00,1.00,1.00,1.00,1.00,1.00,8.00,true,1.00,1.00,1.00,\"\"");
+    // The first failing check's reason, quoted; no quality after a failed check.
+    let bob = "bob,0.00,0.00,0.00,0.00,0.00,0.00,0.00,0.00,0.00,false,0.00,0.00,0.00,\"build: ";
+    assert!(rows[2].starts_with(bob), "{csv}");
+    assert!(rows[2].ends_with(": top cell is gatelabs__tgate; the lab expects `gatelabs__tg_1`\""), "{csv}");
+    assert!(rows[3].starts_with("carol.gds,0.00,") && rows[3].contains(",0.00,0.00,0.00,\"build: ") && rows[3].ends_with("is empty\""), "{csv}");
 }

@@ -49,6 +49,8 @@ pub struct Case {
     /// One `{ check, contains }` or a list of them.
     #[serde(default, deserialize_with = "one_or_many")]
     pub reason: Vec<ReasonSpec>,
+    /// Text every quality sub-score's reason must contain.
+    pub quality: Option<String>,
 }
 
 fn one_or_many<'de, D: serde::Deserializer<'de>>(d: D) -> Result<Vec<ReasonSpec>, D::Error> {

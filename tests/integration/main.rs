@@ -18,6 +18,7 @@ mod grade_bad_input;
 mod grade_cases;
 mod grade_cli;
 mod grade_labs;
+mod grade_quality;
 mod grade_support;
 mod liberty_support;
 mod m3_lsup;

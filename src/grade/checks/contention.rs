@@ -18,8 +18,9 @@ impl Check for Contention {
     }
 
     fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
-        let Some(extraction) = &ctx.extraction else {
-            return Ok(Outcome::blocked("extract"));
+        let extraction = match ctx.extraction() {
+            Ok(extraction) => extraction,
+            Err(blocked) => return Ok(blocked),
         };
         if ctx.lab.low_supply_volts.is_none() {
             return Ok(Outcome::pass("not a level shifter: nothing to check"));

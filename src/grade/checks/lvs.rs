@@ -18,8 +18,9 @@ impl Check for Lvs {
     }
 
     fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
-        let Some(extraction) = &ctx.extraction else {
-            return Ok(Outcome::blocked("extract"));
+        let extraction = match ctx.extraction() {
+            Ok(extraction) => extraction,
+            Err(blocked) => return Ok(blocked),
         };
         let dir = ctx.work_dir.join("lvs");
         let report = match signoff::lvs(&extraction.lvs_spice, &ctx.lab.netlist, &ctx.lab.cell, &dir) {

@@ -1,7 +1,8 @@
 //! The checks of a submission, each a small unit behind [`Check`], run in the order of
 //! [`registry`]. A check reads what earlier checks left in the [`Context`] (the GDS from
-//! `build`, the netlists from `extract`) and scores 0 with a reason when that is missing,
-//! so every check is always reported. A tool that could not be run (it could not start, or
+//! `build`, the netlists from `extract`) and, when that is missing, scores 0 saying it was
+//! not run and which check failed ([`Outcome::blocked`]), so every check is always
+//! reported. Checks also leave the figures the quality score reads ([`Measured`]). A tool that could not be run (it could not start, or
 //! hung: [`ToolError`]) says nothing about the submission: it is no score but an error that
 //! stops the grading.
 mod build;
@@ -15,6 +16,7 @@ mod template;
 
 use super::expect::ExpectedVector;
 use super::lab::Lab;
+use super::quality::Measured;
 use super::submission::Submission;
 use crate::signoff::abut::{self, AbutCell, JunctionFailure, Screen};
 use crate::signoff::{self, Extraction, Placement, SignoffError};
@@ -137,6 +139,8 @@ pub struct Context<'a> {
     pub layout: Option<BuiltLayout>,
     /// Set by `extract`.
     pub extraction: Option<Extraction>,
+    /// Width set by `template`, delays and energy by `sim`.
+    pub measured: Measured,
     placements: OnceLock<Result<Placements, Missing>>,
     edge_screen: OnceLock<Result<EdgeScreen, Missing>>,
 }
@@ -149,12 +153,22 @@ impl<'a> Context<'a> {
         submission: &'a Submission,
         work_dir: PathBuf,
     ) -> Context<'a> {
-        Context { lab, expected, sequence, submission, work_dir, layout: None, extraction: None, placements: OnceLock::new(), edge_screen: OnceLock::new() }
+        Context { lab, expected, sequence, submission, work_dir, layout: None, extraction: None, measured: Measured::default(), placements: OnceLock::new(), edge_screen: OnceLock::new() }
     }
 
     /// The built layout, or the outcome to report when there is none.
     pub fn layout(&self) -> Result<BuiltLayout, Outcome> {
         self.layout.clone().ok_or_else(|| Outcome::blocked("build"))
+    }
+
+    /// The extracted netlists, or the outcome to report when there are none: not run
+    /// because `build` failed, or because `extract` did.
+    pub fn extraction(&self) -> Result<&Extraction, Outcome> {
+        match (&self.extraction, &self.layout) {
+            (Some(extraction), _) => Ok(extraction),
+            (None, None) => Err(Outcome::blocked("build")),
+            (None, Some(_)) => Err(Outcome::blocked("extract")),
+        }
     }
 
     /// The kit edge screen of the built layout, run on first use; the outer error stops
@@ -230,9 +244,9 @@ impl Outcome {
     pub fn scored(score: f64, reason: impl Into<String>) -> Outcome {
         Outcome { score: score.clamp(0.0, 1.0), reason: reason.into(), details: Vec::new(), files: Vec::new() }
     }
-    /// Not run because check `needed` produced nothing to work on.
-    pub fn blocked(needed: &str) -> Outcome {
-        Outcome::fail(format!("not run: needs the output of `{needed}`, which failed"))
+    /// Not run because check `failed` failed and left nothing to work on.
+    pub fn blocked(failed: &str) -> Outcome {
+        Outcome::fail(format!("not run: {failed} failed"))
     }
     pub fn with_details(mut self, details: impl IntoIterator<Item = String>) -> Outcome {
         self.details.extend(details);
@@ -331,6 +345,23 @@ mod tests {
         assert!(matches!(err, ToolError::Hung { .. }) && err.program() == "sleep", "{err:?}");
         assert!(err.to_string().contains("not a verdict"), "{err}");
         assert!(!LATER_RAN.load(Ordering::SeqCst), "no check runs after an infrastructure error");
+    }
+
+    #[test]
+    fn every_check_after_a_failed_one_scores_0_and_names_it() {
+        let lab = Lab::load(&lab::default_labs_dir(), "tg_1").unwrap();
+        let work_dir = tool::tests::scratch("checks_blocked");
+        let submission = Submission::resolve(&work_dir.join("none.gds"), &lab.name, &lab.cell);
+        let mut ctx = Context::new(&lab, &[], &[], &submission, work_dir.clone());
+        let results = run_all(&mut ctx).unwrap();
+        assert_eq!(results.len(), names().len());
+        assert!(!results[0].passed, "{:?}", results[0]);
+        for r in &results[1..] {
+            assert_eq!((r.outcome.score, r.outcome.reason.as_str()), (0.0, "not run: build failed"), "{}", r.check);
+        }
+        // Built but not extracted: the checks reading the netlists name `extract`.
+        ctx.layout = Some(BuiltLayout { gds: work_dir.join("x.gds"), top: lab.cell.clone() });
+        assert_eq!(ctx.extraction().unwrap_err().reason, "not run: extract failed");
     }
 
     #[test]

@@ -2,7 +2,8 @@
 //! ss, each checked level reached from the opposite one (see `grade::sim::sequence`), each
 //! checked output compared with the Verilog model's value against the lab's
 //! VOL/VOH thresholds. Vectors where the model leaves an output at `z` are skipped. The
-//! score is the share of samples that reach their level.
+//! score is the share of samples that reach their level. The same run's delays and energy
+//! at tt 27 C are left for the quality score.
 use super::{Check, Context, Outcome, Problem};
 use crate::grade::sim::{self, Sample};
 use crate::signoff::extract::subckt_pins;
@@ -19,18 +20,20 @@ impl Check for Sim {
     }
 
     fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
-        let Some(extraction) = &ctx.extraction else {
-            return Ok(Outcome::blocked("extract"));
+        let netlist = match ctx.extraction() {
+            Ok(extraction) => extraction.rc_spice.clone(),
+            Err(blocked) => return Ok(blocked),
         };
-        let netlist = &extraction.rc_spice;
-        let Some(ports) = std::fs::read_to_string(netlist).ok().and_then(|t| subckt_pins(&t, &ctx.lab.cell)) else {
+        let Some(ports) = std::fs::read_to_string(&netlist).ok().and_then(|t| subckt_pins(&t, &ctx.lab.cell)) else {
             return Ok(Outcome::fail(format!("no .subckt {} in {}", ctx.lab.cell, netlist.display())));
         };
         let dir = ctx.work_dir.join("sim");
-        let report = match sim::simulate(netlist, &ports, ctx.lab, ctx.expected, ctx.sequence, &dir) {
+        let report = match sim::simulate(&netlist, &ports, ctx.lab, ctx.expected, ctx.sequence, &dir) {
             Ok(report) => report,
             Err(e) => return Ok(Outcome::fail(format!("cannot simulate: {:#}", e.into_problem()?))),
         };
+        ctx.measured.edges = report.edges.clone();
+        ctx.measured.energy_fj = report.energy_fj;
         let log = dir.join("ngspice.log");
         let total = report.samples.len();
         if total == 0 {

@@ -3,7 +3,8 @@
 //! that is a whole number of sites, met1 rails across the full width, supply labels on
 //! met1, every signal pin labelled on li1 over li1, and no shape outside the frame (past
 //! the rails' and bands' overhang the template allows); and each side edge abuts every kit
-//! cell and the cell itself ([`edges`]). The score is the share of items that hold.
+//! cell and the cell itself ([`edges`]). The score is the share of items that hold. The
+//! width in whole sites is left for the quality score.
 use super::{edges, Check, Context, Outcome};
 use crate::grade::flat_gds::{Box2, FlatCell, GdsFile};
 use crate::tech::{GdsLayer, Layer, Template as Frame};
@@ -33,6 +34,7 @@ impl Check for Template {
             Err(e) => return Ok(Outcome::fail(format!("{e:#}"))),
         };
         let pins: Vec<&str> = ctx.lab.signal_pins().collect();
+        ctx.measured.width_sites = outline(&flat).and_then(|o| whole_sites(o.x1 - o.x0, &frame));
         let mut items = items(&flat, &frame, &pins);
         items.extend(edges::items(ctx, &frame)?);
         let failed: Vec<String> = items.iter().filter_map(|(what, r)| r.as_ref().err().map(|e| format!("{what}: {e}"))).collect();
@@ -49,12 +51,22 @@ impl Check for Template {
 
 type Item = (&'static str, Result<(), String>);
 
+/// The cell's outline: its areaid.standardc, or without one the drawn extent, so the
+/// other items still say something.
+fn outline(flat: &FlatCell) -> Option<Box2> {
+    union(flat.on(Layer::AreaidStandardc.drawing())).or_else(|| union(flat.boxes.iter().map(|(_, b)| b)))
+}
+
+/// `width` in sites of the frame, when it is a whole number of them (to the nm tolerance).
+fn whole_sites(width: f64, frame: &Frame) -> Option<u32> {
+    let sites = (width / frame.site_width as f64).round();
+    (sites >= 1.0 && near(width, sites * frame.site_width as f64)).then_some(sites as u32)
+}
+
 fn items(flat: &FlatCell, frame: &Frame, pins: &[&str]) -> Vec<Item> {
     let area = union(flat.on(Layer::AreaidStandardc.drawing()));
     let mut items: Vec<Item> = vec![("areaid.standardc", area.map(|_| ()).ok_or_else(|| "no areaid.standardc (81/4) shape".to_string()))];
-    // Without the area, measure the drawn extent so the other items still say something.
-    let outline = area.or_else(|| union(flat.boxes.iter().map(|(_, b)| b)));
-    let Some(outline) = outline else {
+    let Some(outline) = outline(flat) else {
         items.push(("outline", Err("the cell draws nothing".into())));
         return items;
     };
@@ -66,8 +78,7 @@ fn items(flat: &FlatCell, frame: &Frame, pins: &[&str]) -> Vec<Item> {
     items.push(("height", check(near(height, frame.height as f64), || {
         format!("{height:.0} nm, expected {} nm", frame.height)
     })));
-    let sites = width / frame.site_width as f64;
-    items.push(("width", check(width > 0.0 && near(sites, sites.round()), || {
+    items.push(("width", check(whole_sites(width, frame).is_some(), || {
         format!("{width:.0} nm is not a whole number of {} nm sites", frame.site_width)
     })));
     let met1 = Layer::Met1.drawing();
@@ -201,6 +212,17 @@ fn labelled(flat: &FlatCell, name: &str, layer: Layer) -> Result<(), String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_width_is_counted_in_sites_only_when_it_is_a_whole_number_of_them() {
+        let frame = crate::tech::unithd();
+        let site = frame.site_width as f64;
+        assert_eq!(whole_sites(4.0 * site, &frame), Some(4));
+        assert_eq!(whole_sites(4.0 * site + 0.4, &frame), Some(4), "Magic's rounding");
+        assert_eq!(whole_sites(4.0 * site + 5.0, &frame), None, "one grid step past a site");
+        assert_eq!(whole_sites(4.5 * site, &frame), None);
+        assert_eq!(whole_sites(0.0, &frame), None);
+    }
 
     #[test]
     fn rails_must_be_covered_without_gaps() {

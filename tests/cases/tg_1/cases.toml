@@ -11,9 +11,9 @@
 #                  the .mag is written beside that folder's files
 #   made = "kit":  kit cell `kit_cell` flattened and renamed gatelabs__tg_1 (made from
 #                  the kit at test time, never committed)
-# `fails` lists checks that must fail, `passes` checks that must pass, and `reason`
+# `fails` lists checks that must fail, `passes` checks that must pass, `reason`
 # (one `{ check, contains }` or a list) text the named check's reason (or details) must
-# contain.
+# contain, and `quality` text every quality sub-score's reason must contain.
 
 [[case]]
 name = "reference"
@@ -95,6 +95,16 @@ made = "edit"
 edits = [{ op = "remove", layer = [66, 44], box = [0.20, 0.34, 0.36, 0.50] }]
 fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
+
+# An li1 bridge joins the A and Y wires: framed and DRC-clean, but two pins on one net, so
+# extraction fails. Extraction is the first failing check, and the quality score names it.
+[[case]]
+name = "pins_shorted"
+made = "edit"
+edits = [{ op = "add", layer = [67, 20], box = [0.30, 0.255, 0.74, 0.425] }]
+fails = ["extract", "lvs", "sim"]
+passes = ["build", "template", "drc_magic", "drc_klayout"]
+quality = "not run: extract failed"
 
 # The unfinished skeleton handed to students: builds, but A and Y are no pins yet.
 [[case]]

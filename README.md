@@ -113,6 +113,16 @@ run (missing, or still running at the hang guard `tool::HANG_GUARD`) stops gradi
 infrastructure error naming it and gives no grade. About 6-10 s per
 submission alone (KLayout's deck is over half of it: docs/bench/grader.md).
 
+Beside pass/fail, a quality score rates the layout against the lab's reference
+(`labs/<lab>/quality.toml`, written by `make quality` from grading `cells/<lab>`; the
+grader cases regenerate it into build/ and compare): width in sites (1 at or below the
+reference's, 0.25 less per extra site), the worst output edge's delay and the energy from
+every source over the simulation's vectors at tt 27 C (1 at or below the reference's, else
+reference / measured). It is scored only for a submission that passes every check (else 0,
+"not run: <first failing check> failed") and changes neither pass/fail nor the total. The
+gradebook has one column per check, the total, `passed`, the three quality columns and the
+first failing check's reason (`src/grade/quality.rs`).
+
 ## The M3 labs: crossing supply domains
 
 Six labs in the double-height frame (site `gatelabs_dbl`, 5.44 um; VDDL on met2): `lsup_1`
