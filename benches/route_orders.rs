@@ -1,4 +1,5 @@
-//! For every lab's skeleton placement (`labs/<lab>/skeleton.sym`), routes every net order
+//! For every lab's reference placement (`cells/<lab>/<lab>.sym`: the placement the lab
+//! skeletons held until they left it to the student), routes every net order
 //! (all of them up to 8 nets, 5000 random ones beyond) with each router as the script's
 //! default at default costs, the way a student's `router X` + `order ...` script would,
 //! and prints a Markdown table: the fraction of orders that route legally (the script's
@@ -127,11 +128,11 @@ fn main() {
     println!("| lab | nets | orders tried | router | legal | mean wirelength um | mean vias | mean ms/order | worst ms | time vs maze |");
     println!("|---|---|---|---|---|---|---|---|---|---|");
     for dir in labs {
-        let sym = dir.join("skeleton.sym");
-        if !sym.exists() {
+        let lab = dir.file_name().unwrap().to_string_lossy().into_owned();
+        let sym = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(&lab).join(format!("{lab}.sym"));
+        if !dir.join("lab.toml").exists() {
             continue;
         }
-        let lab = dir.file_name().unwrap().to_string_lossy().into_owned();
         if only.as_ref().is_some_and(|labs| !labs.contains(&lab)) {
             continue;
         }

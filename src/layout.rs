@@ -77,8 +77,13 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
     };
     let fail = |line: usize, message: String| LayoutError { file: cell.file.display().to_string(), line, message };
     // A strip on a row the template lacks would draw nothing: refuse it.
-    if let Some(s) = cell.strips.iter().find(|s| s.row >= template.rows.len()) {
-        return Err(fail(s.line, format!("row={} is not a row of template `{}`, which has rows 0 to {}", s.row, cell.template, template.rows.len() - 1)));
+    let rows = cell.strips.iter().map(|s| (s.row, s.line)).chain(cell.empty_strips.iter().map(|s| (s.row, s.line)));
+    if let Some((row, line)) = rows.into_iter().find(|(row, _)| *row >= template.rows.len()) {
+        return Err(fail(line, format!("row={row} is not a row of template `{}`, which has rows 0 to {}", cell.template, template.rows.len() - 1)));
+    }
+    if cell.strips.is_empty() {
+        let line = cell.empty_strips.first().map_or(1, |s| s.line);
+        return Err(fail(line, "every strip is empty: write the devices into the strips (`strip <kind> w=<um> : <tokens>`)".into()));
     }
     let r = RULES;
     let ncols = cell.columns();

@@ -3,6 +3,7 @@
 //! Module map (one place for each concern):
 //! - [`tech`]: process layers, design rules and the cell template (the only place for numbers).
 //! - [`symbolic`]: the per-cell stick source format and its parser.
+//! - [`device_list`]: the devices a cell's strips must realize, and the check that they do.
 //! - [`layout`]: turns a parsed symbolic cell plus routed wires into drawn rectangles.
 //! - [`domain`]: the low-supply (VDDL) well, tap and met2 drops of the double-height template.
 //! - [`route`]: the in-cell routers (negotiated congestion, Lee maze, track grid) behind one interface.
@@ -21,6 +22,7 @@ pub mod tech;
 pub mod tool;
 pub mod route;
 pub mod symbolic;
+pub mod device_list;
 pub mod layout;
 pub mod domain;
 pub mod write;

@@ -13,9 +13,9 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Build a cell's GDS, .mag and LEF from cells/<cell>/ into <out>/<cell>/.
+    /// Build a cell's GDS, .mag and LEF from its folder (cells/<cell>/ or any folder holding one .sym and its .route) into <out>/<folder>/.
     Build {
-        /// Cell folders (cells/<cell>)
+        /// Cell folders (cells/<cell>, or any folder with one <name>.sym and <name>.route)
         cells: Vec<PathBuf>,
         #[arg(long, default_value = "build/cells")]
         out: PathBuf,
@@ -31,6 +31,8 @@ enum Command {
     },
     /// Grade a lab submission (or a folder of them): build, template, DRC, extraction, LVS, simulation.
     Grade(gatelabs::grade::GradeArgs),
+    /// Write a lab's skeleton.sym and skeleton.route (frame, pins, device list, empty strips) from its lab.toml and netlist.
+    Skeleton(gatelabs::grade::skeleton::SkeletonArgs),
     /// Build, extract (with parasitic C) and characterize cells with ngspice; one Liberty file per cell and corner, in the cell's folder.
     Characterize(gatelabs::views::library::CharacterizeArgs),
     /// Merge the cells' Liberty files into one library per corner (build/lib/gatelabs__<corner>.lib).
@@ -60,15 +62,17 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::Build { cells, out } => cells.iter().try_for_each(|dir| {
-            let src = CellSources::new(dir);
+            let src = CellSources::find(dir)?;
             let t = std::time::Instant::now();
             let built = src.build()?;
-            built.write_views(&src.short_name, &out.join(&src.short_name))?;
+            let folder = std::path::absolute(dir)?.file_name().map(|n| n.to_os_string()).unwrap_or_default();
+            built.write_views(&src.short_name, &out.join(folder))?;
             eprintln!("built {} in {:.2} s", src.short_name, t.elapsed().as_secs_f64());
             Ok::<(), anyhow::Error>(())
         }),
         Command::Signoff { cells, built, out } => gatelabs::signoff::cell::sign_off_cells(&cells, &built, &out),
         Command::Grade(args) => gatelabs::grade::run(&args),
+        Command::Skeleton(args) => gatelabs::grade::skeleton::run(&args),
         Command::Characterize(args) => gatelabs::views::library::run_command(&args),
         Command::LibertyMerge(args) => gatelabs::views::cell_libs::run_merge(&args),
         Command::LibertySplit(args) => gatelabs::views::cell_libs::run_split(&args),

@@ -448,14 +448,16 @@ mod tests {
         assert!(e.message.contains("5 nm grid"));
     }
 
-    /// Routes a lab skeleton in `order` with the default router, as a student's script would.
+    /// Routes a lab's reference placement (`cells/<lab>/<lab>.sym`, which the lab skeletons
+    /// held before they left the placement to the student) in `order` with the default
+    /// router, as a student's script would.
     fn route_skeleton(lab: &str, order: &str) -> anyhow::Result<Vec<route::NetReport>> {
         route_skeleton_layout(lab, order).map(|(reports, _)| reports)
     }
 
     /// [`route_skeleton`] with the routed layout.
     fn route_skeleton_layout(lab: &str, order: &str) -> anyhow::Result<(Vec<route::NetReport>, Layout)> {
-        let sym = Path::new(env!("CARGO_MANIFEST_DIR")).join("labs").join(lab).join("skeleton.sym");
+        let sym = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(lab).join(format!("{lab}.sym"));
         let mut layout = crate::layout::generate(&crate::symbolic::read(&sym)?)?;
         let script = RouteScript { default_router: Some(RouterKind::Negotiated), order: order.split(' ').map(String::from).collect(), ..RouteScript::default() };
         let reports = script.route(&mut layout)?;

@@ -10,6 +10,9 @@
 //! strip n w=0.42 : A EN Y
 //! strip p w=0.64 : . .  Y EN_B A
 //! strip n w=0.42 : Y A@0.84 VGND B ~M C   # A's device 0.84 um wide, B and C 0.42 um
+//! strip p :                    # an empty strip: no devices yet (a skeleton's)
+//! # device <name> <n|p|n.lvt> g=<net> d=<net> s=<net> w=<min>..<max> l=<um>
+//! device MN n g=EN d=A s=Y w=0.36..0.63 l=0.15
 //! ```
 //!
 //! Strip tokens run over the cell's columns from the left: even positions are
@@ -26,17 +29,23 @@
 //! `/H`): the n gate then gets its own contact below the row's gate contacts and the p gate
 //! one above (see `layout`), so two nets reach the column. Several strips of one
 //! kind (for example of different widths) may share a row when `. . .` separates them.
-use crate::tech::Device;
+//!
+//! `device` lines list the devices the strips must realize (see [`crate::device_list`]);
+//! they are optional, and the builder checks the strips against them when present.
+use crate::device_list::ListedDevice;
+use crate::tech::{Device, RULES};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
 /// The words of the format, each documented in docs/format.md (a test keeps the doc
 /// complete): the parser reads them from these lists.
-pub const STATEMENTS: [&str; 4] = ["cell", "template", "pins", "strip"];
+pub const STATEMENTS: [&str; 5] = ["cell", "template", "pins", "strip", "device"];
 pub const TEMPLATES: [&str; 2] = ["unithd", "double"];
 pub const PIN_DIRECTIONS: [(&str, PinDirection); 3] = [("in", PinDirection::Input), ("out", PinDirection::Output), ("inout", PinDirection::Inout)];
 pub const STRIP_KINDS: [(&str, Device); 3] = [("n", Device::Nfet), ("p", Device::PfetHvt), ("n.lvt", Device::NfetLvt)];
 pub const STRIP_KEYS: [&str; 3] = ["w", "l", "row"];
+/// The keys of a `device` line, all required, in this order.
+pub const DEVICE_KEYS: [&str; 5] = ["g", "d", "s", "w", "l"];
 
 /// `words` as "`a`, `b` or `c`", for error messages.
 pub fn one_of<S: AsRef<str>>(words: impl IntoIterator<Item = S>) -> String {
@@ -98,6 +107,14 @@ pub struct Strip {
     /// Whether each gate position is marked split (`/net`): own poly and contact.
     pub split: Vec<bool>,
     /// Source line, for later error messages.
+    pub line: usize,
+}
+
+/// A strip with no tokens yet (`strip p :`): a place the student fills.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EmptyStrip {
+    pub device: Device,
+    pub row: usize,
     pub line: usize,
 }
 
@@ -179,7 +196,11 @@ pub struct SymbolicCell {
     pub directions: Vec<PinDirection>,
     /// Source line of each pin's `pins` statement, in the order of `pins`.
     pub pin_lines: Vec<usize>,
+    /// The strips with devices.
     pub strips: Vec<Strip>,
+    pub empty_strips: Vec<EmptyStrip>,
+    /// The `device` lines, in order (none when the source lists no devices).
+    pub devices_listed: Vec<ListedDevice>,
     pub file: PathBuf,
 }
 
@@ -231,7 +252,7 @@ pub fn read(path: &Path) -> Result<SymbolicCell, SourceError> {
 fn um_to_nm(value: &str) -> Option<i64> {
     let v: f64 = value.parse().ok()?;
     let nm = (v * 1000.0).round() as i64;
-    (nm > 0 && nm % 5 == 0 && (v * 1000.0 - nm as f64).abs() < 1e-6).then_some(nm)
+    (nm > 0 && nm % crate::tech::GRID == 0 && (v * 1000.0 - nm as f64).abs() < 1e-6).then_some(nm)
 }
 
 fn is_net_name(s: &str) -> bool {
@@ -249,6 +270,8 @@ pub fn parse(text: &str, file: &Path) -> Result<SymbolicCell, SourceError> {
     let mut directions = Vec::new();
     let mut pin_lines = Vec::new();
     let mut strips = Vec::new();
+    let mut empty_strips = Vec::new();
+    let mut devices_listed: Vec<ListedDevice> = Vec::new();
     for (index, raw) in text.lines().enumerate() {
         let line = index + 1;
         let content = raw.split('#').next().unwrap_or("").trim();
@@ -289,20 +312,46 @@ pub fn parse(text: &str, file: &Path) -> Result<SymbolicCell, SourceError> {
                     pin_lines.push(line);
                 }
             }
-            "strip" => strips.push(parse_strip(content, line).map_err(|m| err(line, m))?),
+            "strip" => match parse_strip(content, line).map_err(|m| err(line, m))? {
+                ParsedStrip::Filled(strip) => strips.push(strip),
+                ParsedStrip::Empty(empty) => empty_strips.push(empty),
+            },
+            "device" => {
+                let device = parse_device(content, file, line).map_err(|m| err(line, m))?;
+                if let Some(twin) = devices_listed.iter().find(|d| d.name == device.name || d.same_place(&device)) {
+                    return Err(err(line, format!("device `{}` repeats the device `{}` of line {}: list each device once (fingers merged)", device.name, twin.name, twin.line)));
+                }
+                devices_listed.push(device);
+            }
             _ => unreachable!("every word of STATEMENTS has its arm"),
         }
     }
     let name = name.ok_or_else(|| err(1, "expected a `cell <name>` line".into()))?;
-    if strips.is_empty() {
+    if strips.is_empty() && empty_strips.is_empty() {
         return Err(err(text.lines().count().max(1), "expected at least one `strip` line".into()));
     }
-    let cell = SymbolicCell { name, template: template.unwrap_or_else(|| "unithd".into()), pins, directions, pin_lines, strips, file: file.to_path_buf() };
+    let cell = SymbolicCell {
+        name,
+        template: template.unwrap_or_else(|| "unithd".into()),
+        pins,
+        directions,
+        pin_lines,
+        strips,
+        empty_strips,
+        devices_listed,
+        file: file.to_path_buf(),
+    };
     check_gate_columns(&cell).map_err(|(line, m)| err(line, m))?;
     Ok(cell)
 }
 
-fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
+/// A `strip` line: devices, or an empty place for them.
+enum ParsedStrip {
+    Filled(Strip),
+    Empty(EmptyStrip),
+}
+
+fn parse_strip(content: &str, line: usize) -> Result<ParsedStrip, String> {
     let (head, body) = content
         .split_once(':')
         .ok_or("expected `strip <n|p|n.lvt> w=<um> : <tokens>` with a `:` before the tokens")?;
@@ -311,7 +360,7 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
     let Some(&(_, device)) = STRIP_KINDS.iter().find(|(name, _)| *name == kind) else {
         return Err(format!("expected strip kind {}, found `{kind}`", one_of(STRIP_KINDS.map(|(name, _)| name))));
     };
-    let (mut w, mut l, mut row) = (None, 150, 0usize);
+    let (mut w, mut l, mut row) = (None, RULES.min_l, 0usize);
     for kv in words {
         let (k, v) = kv.split_once('=').ok_or_else(|| format!("expected key=value, found `{kv}`"))?;
         match k {
@@ -321,15 +370,22 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
             _ => return Err(format!("expected {}, found `{k}=`", one_of(STRIP_KEYS.map(|k| format!("{k}="))))),
         }
     }
+    let tokens: Vec<&str> = body.split_whitespace().collect();
+    if tokens.is_empty() {
+        // A skeleton's empty strip: its width comes with its devices.
+        return match w {
+            None if l == RULES.min_l => Ok(ParsedStrip::Empty(EmptyStrip { device, row, line })),
+            _ => Err("an empty strip takes no `w=` or `l=`: write its tokens after the `:`, or leave it as `strip <kind> [row=<k>] :`".into()),
+        };
+    }
     let w = w.ok_or("expected `w=<um>` on the strip")?;
     if w < device.min_width() {
         return Err(format!("{} width {} um is below the library minimum {} um", device.short_name(), w as f64 / 1000.0, device.min_width() as f64 / 1000.0));
     }
-    if l < crate::tech::RULES.min_l {
+    if l < RULES.min_l {
         return Err(format!("gate length {} um is below 0.15 um", l as f64 / 1000.0));
     }
-    let tokens: Vec<&str> = body.split_whitespace().collect();
-    if tokens.is_empty() || tokens.len() % 2 == 0 {
+    if tokens.len() % 2 == 0 {
         return Err(format!("expected an odd number of tokens (diffusion, gate, diffusion, ...), found {}", tokens.len()));
     }
     let mut diff = Vec::new();
@@ -388,7 +444,62 @@ fn parse_strip(content: &str, line: usize) -> Result<Strip, String> {
             }
         }
     }
-    Ok(Strip { device, w, l, row, diff, gates, gate_w, split, line })
+    Ok(ParsedStrip::Filled(Strip { device, w, l, row, diff, gates, gate_w, split, line }))
+}
+
+/// `device <name> <kind> g=<net> d=<net> s=<net> w=<min>..<max> l=<um>`.
+fn parse_device(content: &str, file: &Path, line: usize) -> Result<ListedDevice, String> {
+    let form = "`device <name> <n|p|n.lvt> g=<net> d=<net> s=<net> w=<min>..<max> l=<um>`";
+    let mut words = content.split_whitespace().skip(1);
+    let name = words.next().ok_or_else(|| format!("expected {form}"))?;
+    if !is_net_name(name) {
+        return Err(format!("expected a device name (letters, digits, _), found `{name}`"));
+    }
+    let kind = words.next().unwrap_or("");
+    let Some(&(_, device)) = STRIP_KINDS.iter().find(|(word, _)| *word == kind) else {
+        return Err(format!("expected device kind {} after `{name}`, found `{kind}`", one_of(STRIP_KINDS.map(|(word, _)| word))));
+    };
+    let mut values: [Option<&str>; 5] = [None; 5];
+    for kv in words {
+        let (k, v) = kv.split_once('=').ok_or_else(|| format!("expected key=value, found `{kv}`"))?;
+        let Some(slot) = DEVICE_KEYS.iter().position(|key| *key == k) else {
+            return Err(format!("expected {}, found `{k}=`", one_of(DEVICE_KEYS.map(|k| format!("{k}=")))));
+        };
+        if values[slot].replace(v).is_some() {
+            return Err(format!("`{k}=` is given twice"));
+        }
+    }
+    let value = |key: &str| {
+        let slot = DEVICE_KEYS.iter().position(|k| *k == key).expect("a device key");
+        values[slot].ok_or_else(|| format!("expected `{key}=` on the device line: {form}"))
+    };
+    let net = |key: &str| -> Result<String, String> {
+        let v = value(key)?;
+        if is_net_name(v) {
+            Ok(v.to_string())
+        } else {
+            Err(format!("expected a net name after `{key}=`, found `{v}`"))
+        }
+    };
+    let width = value("w")?;
+    let (low, high) = width.split_once("..").ok_or_else(|| format!("expected `w=<min>..<max>` (um), found `w={width}`"))?;
+    let um = |v: &str, what: &str| um_to_nm(v).ok_or_else(|| format!("expected {what} in um on the 5 nm grid, found `{v}`"));
+    let (w_min, w_max) = (um(low, "a width")?, um(high, "a width")?);
+    if w_min > w_max {
+        return Err(format!("the width range {low}..{high} is empty: write the smaller width first"));
+    }
+    Ok(ListedDevice {
+        name: name.to_string(),
+        device,
+        gate: net("g")?,
+        drain: net("d")?,
+        source: net("s")?,
+        w_min,
+        w_max,
+        l: um(value("l")?, "a length")?,
+        file: file.to_path_buf(),
+        line,
+    })
 }
 
 fn check_gate_columns(cell: &SymbolicCell) -> Result<(), (usize, String)> {
@@ -496,8 +607,39 @@ mod tests {
             };
             assert!(with(&format!("strip n w=0.42 {key}={value} : . . . . . . B F C")).is_ok(), "{key}=");
         }
-        assert_eq!(one_of(STATEMENTS), "`cell`, `template`, `pins` or `strip`");
+        for (word, device) in STRIP_KINDS {
+            let c = with(&format!("device M1 {word} g=E d=A s=Y w=0.42..0.60 l=0.15")).unwrap();
+            assert_eq!(c.devices_listed[0].device, device);
+        }
+        for key in DEVICE_KEYS {
+            let line = "device M1 n g=E d=A s=Y w=0.42..0.60 l=0.15";
+            let without = line.split(' ').filter(|w| !w.starts_with(&format!("{key}="))).collect::<Vec<_>>().join(" ");
+            assert!(with(&without).unwrap_err().message.contains(&format!("expected `{key}=` on the device line")), "{key}=");
+        }
+        assert_eq!(one_of(STATEMENTS), "`cell`, `template`, `pins`, `strip` or `device`");
         assert!(error_of("cell gatelabs__x\nwire A\n").message.contains(&one_of(STATEMENTS)));
+    }
+
+    #[test]
+    fn device_lines_and_empty_strips_are_read() {
+        let text = "cell gatelabs__tg_1\npins A Y EN EN_B\ndevice MN n g=EN d=A s=Y w=0.36..0.63 l=0.15\nstrip n :\nstrip p row=0 :\n";
+        let c = parse(text, Path::new("s.sym")).unwrap();
+        assert!(c.strips.is_empty());
+        assert_eq!(c.empty_strips, [EmptyStrip { device: Device::Nfet, row: 0, line: 4 }, EmptyStrip { device: Device::PfetHvt, row: 0, line: 5 }]);
+        let d = &c.devices_listed[0];
+        assert_eq!((d.name.as_str(), d.gate.as_str(), d.drain.as_str(), d.source.as_str(), d.w_min, d.w_max, d.l, d.line), ("MN", "EN", "A", "Y", 360, 630, 150, 3));
+        assert_eq!(d.statement(), "device MN n g=EN d=A s=Y w=0.36..0.63 l=0.15");
+        let e = error_of("cell gatelabs__x\nstrip n w=0.42 :\n");
+        assert!(e.message.contains("an empty strip takes no `w=`"), "{e}");
+        let e = error_of("cell gatelabs__x\ndevice M1 n g=E d=A s=Y w=0.60..0.42 l=0.15\nstrip n :\n");
+        assert!(e.message.contains("range 0.60..0.42 is empty"), "{e}");
+        let e = error_of("cell gatelabs__x\ndevice M1 n g=E d=A s=Y w=0.42 l=0.15\nstrip n :\n");
+        assert!(e.message.contains("expected `w=<min>..<max>`"), "{e}");
+        let e = error_of("cell gatelabs__x\ndevice M1 n g=E d=A s=Y w=0.42..0.60 l=0.15\ndevice M2 n g=E d=Y s=A w=0.42..0.60 l=0.15\nstrip n :\n");
+        assert_eq!(e.line, 3);
+        assert!(e.message.contains("repeats the device `M1` of line 2"), "{e}");
+        let e = error_of("cell gatelabs__x\ndevice M1 q g=E d=A s=Y w=0.42..0.60 l=0.15\nstrip n :\n");
+        assert!(e.message.contains("expected device kind `n`, `p` or `n.lvt` after `M1`"), "{e}");
     }
 
     #[test]

@@ -4,6 +4,9 @@
 //! This is the one place for these numbers. All lengths are integer nanometres; the
 //! manufacturing grid is 5 nm, so every value here is a multiple of 5.
 
+/// The manufacturing grid, nm.
+pub const GRID: i64 = 5;
+
 /// A GDS layer/datatype pair.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct GdsLayer {
@@ -172,6 +175,15 @@ impl Device {
     }
     pub fn is_n(self) -> bool {
         !matches!(self, Device::PfetHvt)
+    }
+    /// The kit's smallest width of this model at the minimum gate length, nm: its
+    /// narrowest bin in `libs.ref/sky130_fd_pr/spice/sky130_fd_pr__<model>__tt.pm3.spice`.
+    pub fn model_min_width(self) -> i64 {
+        match self {
+            Device::Nfet => 360,
+            Device::NfetLvt => 420,
+            Device::PfetHvt => 360,
+        }
     }
     /// Smallest drawn width the library allows for this device.
     pub fn min_width(self) -> i64 {
@@ -572,6 +584,32 @@ impl Template {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The narrowest bin (nm) of `device`'s tt model that covers the minimum gate length.
+    fn narrowest_bin(device: Device) -> i64 {
+        let file = crate::tool::sky130a().join(format!("libs.ref/sky130_fd_pr/spice/{}__tt.pm3.spice", device.model()));
+        let text = std::fs::read_to_string(&file).unwrap_or_else(|e| panic!("{}: {e}", file.display()));
+        let value = |line: &str, key: &str| -> f64 {
+            let at = line.find(&format!("{key} =")).unwrap_or_else(|| panic!("no {key} in `{line}`"));
+            line[at + key.len() + 2..].split_whitespace().next().unwrap().parse().unwrap()
+        };
+        let min_l = RULES.min_l as f64 * 1e-9;
+        let widths: Vec<f64> = text
+            .lines()
+            .filter(|l| l.starts_with('+') && l.contains("lmin =") && l.contains("wmin ="))
+            .filter(|l| value(l, "lmin") <= min_l * 1.001 && min_l < value(l, "lmax"))
+            .map(|l| value(l, "wmin"))
+            .collect();
+        assert!(!widths.is_empty(), "{}: no bin at L = {min_l}", file.display());
+        (widths.into_iter().fold(f64::MAX, f64::min) * 1e9).round() as i64
+    }
+
+    #[test]
+    fn each_models_minimum_width_is_its_narrowest_kit_bin() {
+        for device in [Device::Nfet, Device::NfetLvt, Device::PfetHvt] {
+            assert_eq!(device.model_min_width(), narrowest_bin(device), "{}", device.model());
+        }
+    }
 
     #[test]
     fn every_rule_value_is_on_the_manufacturing_grid() {

@@ -1,10 +1,32 @@
-# cplsum_1 lab skeleton: the seven devices of the reference, placed, nothing wired.
-# n (all nfet_01v8_lvt, strip n.lvt): the CIN inverter (CINN, CIN, VGND) and the output
-#    inverter (VGND, PN, S); one pitch apart, the pass pair CIN-[H]-PN-[HN]-CINN.
-# p: the two inverters' pfets; the restorer PN-[S]-VPWR (w 0.64) beyond the pass pair.
-# Keep the devices; write the wiring in cplsum_1.route.
+# Lab cplsum_1 skeleton, written by `gatelabs skeleton --lab cplsum_1` from lab.toml and
+# cplsum_1.cdl. Copy it to cplsum_1.sym (and skeleton.route to cplsum_1.route) and work there.
+#
+# You decide the layout (docs/format.md, and the lab sheet README.md):
+# - which devices share diffusion: devices of one kind with a net in common can sit side
+#   by side in one strip, that net one contact between their gates; a strip that visits
+#   each device once (an Euler path) needs no break;
+# - the order of the columns, and where a strip breaks (`. . .`);
+# - an n and a p device gated by one net share one poly line when they sit in one column;
+# - the widths: a strip's w= and a device's own width (net@<um>), the total over a
+#   device's fingers within the range its `device` line gives, in as many fingers as you
+#   like.
+# Every device below must sit in the strips with its gate and its two nets (either way
+# round); the build names each device missing, extra or out of its range.
 cell gatelabs__cplsum_1
 template unithd
 pins H:in HN:in CIN:in S:out
-strip n.lvt w=0.50 : . . . . CINN CIN VGND PN S . . . CIN H PN HN CINN
-strip p w=0.64 : . . . . CINN CIN VPWR PN@0.50 S . . . . . . . PN S@0.64 VPWR
+
+# The lab's devices, as LVS sees cplsum_1.cdl (parallel fingers merged):
+# device <name> <kind> g=<gate> d=<net> s=<net> w=<min>..<max> l=<um>
+device MNI n.lvt g=CIN d=CINN s=VGND w=0.42..0.75 l=0.15
+device MPI p g=CIN d=CINN s=VPWR w=0.48..0.96 l=0.15
+device MNH n.lvt g=H d=PN s=CIN w=0.42..0.75 l=0.15
+device MNL n.lvt g=HN d=PN s=CINN w=0.42..0.75 l=0.15
+device MNS n.lvt g=PN d=S s=VGND w=0.42..0.75 l=0.15
+device MPS p g=PN d=S s=VPWR w=0.375..0.75 l=0.15
+device MPR p g=S d=PN s=VPWR w=0.48..0.96 l=0.15
+
+# Your strips: write each one's tokens after its `:` with its w= before it
+# (`strip n w=<um> : <tokens>`); add strips where you need them, leave unused ones empty.
+strip p :
+strip n.lvt :

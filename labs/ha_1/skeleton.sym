@@ -1,11 +1,37 @@
-# ha_1 lab skeleton: the twelve devices of the reference, placed, nothing wired.
-# n: the SUM inverter and the A.B stack pulling SUM low, then the pass pair
-#    B-[A]-XN-[B]-A, the TG nfet A-[XN]-COUT and the pull-down COUT-[SUM]-VGND.
-# p: the SUM inverter, the A.B stack, the feedback pfet (gate SUM), the TG pfet
-#    A-[SUM]-COUT.
-# Keep the devices; write the wiring in ha_1.route.
+# Lab ha_1 skeleton, written by `gatelabs skeleton --lab ha_1` from lab.toml and
+# ha_1.cdl. Copy it to ha_1.sym (and skeleton.route to ha_1.route) and work there.
+#
+# You decide the layout (docs/format.md, and the lab sheet README.md):
+# - which devices share diffusion: devices of one kind with a net in common can sit side
+#   by side in one strip, that net one contact between their gates; a strip that visits
+#   each device once (an Euler path) needs no break;
+# - the order of the columns, and where a strip breaks (`. . .`);
+# - an n and a p device gated by one net share one poly line when they sit in one column;
+# - the widths: a strip's w= and a device's own width (net@<um>), the total over a
+#   device's fingers within the range its `device` line gives, in as many fingers as you
+#   like.
+# Every device below must sit in the strips with its gate and its two nets (either way
+# round); the build names each device missing, extra or out of its range.
 cell gatelabs__ha_1
 template unithd
 pins A:in B:in SUM:out COUT:out
-strip n w=0.52 : VGND XN SUM A ~N B VGND . . . B A XN B A XN COUT SUM VGND
-strip p w=0.64 : SUM XN VPWR A@0.64 ~M B@0.64 XN SUM@0.52 VPWR . . . . . . . A SUM COUT
+
+# The lab's devices, as LVS sees ha_1.cdl (parallel fingers merged):
+# device <name> <kind> g=<gate> d=<net> s=<net> w=<min>..<max> l=<um>
+device MNA n g=A d=XN s=B w=0.39..0.78 l=0.15
+device MNB n g=B d=XN s=A w=0.39..0.78 l=0.15
+device MPB p g=B d=XN s=M w=0.48..0.96 l=0.15
+device MPA p g=A d=M s=VPWR w=0.48..0.96 l=0.15
+device MPF p g=SUM d=XN s=VPWR w=0.39..0.78 l=0.15
+device MNSA n g=A d=SUM s=N w=0.39..0.78 l=0.15
+device MNSB n g=B d=N s=VGND w=0.39..0.78 l=0.15
+device MNS n g=XN d=SUM s=VGND w=0.39..0.78 l=0.15
+device MPS p g=XN d=SUM s=VPWR w=0.48..0.96 l=0.15
+device MNT n g=XN d=COUT s=A w=0.39..0.78 l=0.15
+device MPT p g=SUM d=COUT s=A w=0.48..0.96 l=0.15
+device MNC n g=SUM d=COUT s=VGND w=0.39..0.78 l=0.15
+
+# Your strips: write each one's tokens after its `:` with its w= before it
+# (`strip n w=<um> : <tokens>`); add strips where you need them, leave unused ones empty.
+strip n :
+strip p :

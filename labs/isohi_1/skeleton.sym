@@ -1,7 +1,33 @@
-# isohi_1 lab skeleton: the reference's six devices placed, nothing wired (see the lab sheet).
-# Keep the devices; write the wiring in isohi_1.route.
+# Lab isohi_1 skeleton, written by `gatelabs skeleton --lab isohi_1` from lab.toml and
+# isohi_1.cdl. Copy it to isohi_1.sym (and skeleton.route to isohi_1.route) and work there.
+#
+# You decide the layout (docs/format.md, and the lab sheet README.md):
+# - which devices share diffusion: devices of one kind with a net in common can sit side
+#   by side in one strip, that net one contact between their gates; a strip that visits
+#   each device once (an Euler path) needs no break;
+# - the order of the columns, and where a strip breaks (`. . .`);
+# - an n and a p device gated by one net share one poly line when they sit in one column;
+# - the widths: a strip's w= and a device's own width (net@<um>), the total over a
+#   device's fingers within the range its `device` line gives, in as many fingers as you
+#   like.
+# Every device below must sit in the strips with its gate and its two nets (either way
+# round); the build names each device missing, extra or out of its range.
 cell gatelabs__isohi_1
 template double
 pins A:in SLEEP:in X:out
-strip n w=0.42 : VGND SLEEP XN A VGND XN X
-strip p w=0.84 : XN SLEEP ~M A VPWR XN X
+
+# The lab's devices, as LVS sees isohi_1.cdl (parallel fingers merged):
+# device <name> <kind> g=<gate> d=<net> s=<net> w=<min>..<max> l=<um>
+device MN1 n g=A d=XN s=VGND w=0.36..0.63 l=0.15
+device MN2 n g=SLEEP d=XN s=VGND w=0.36..0.63 l=0.15
+device MP1 p g=A d=M s=VPWR w=0.63..1.26 l=0.15
+device MP2 p g=SLEEP d=XN s=M w=0.63..1.26 l=0.15
+device MNO n g=XN d=X s=VGND w=0.36..0.63 l=0.15
+device MPO p g=XN d=X s=VPWR w=0.63..1.26 l=0.15
+
+# Your strips: write each one's tokens after its `:` with its w= before it
+# (`strip n w=<um> : <tokens>`); add strips where you need them, leave unused ones empty.
+strip n row=0 :
+strip p row=0 :
+strip n row=1 :
+strip p row=1 :

@@ -1,11 +1,37 @@
-# lsiso_1 lab skeleton: the reference's twelve devices placed, nothing wired: lsup_1's
-# shifter core, and in row 1 a NOR of QB and SLEEP instead of the output inverter.
-# Keep the devices; write the wiring in lsiso_1.route.
+# Lab lsiso_1 skeleton, written by `gatelabs skeleton --lab lsiso_1` from lab.toml and
+# lsiso_1.cdl. Copy it to lsiso_1.sym (and skeleton.route to lsiso_1.route) and work there.
+#
+# You decide the layout (docs/format.md, and the lab sheet README.md):
+# - which devices share diffusion: devices of one kind with a net in common can sit side
+#   by side in one strip, that net one contact between their gates; a strip that visits
+#   each device once (an Euler path) needs no break;
+# - the order of the columns, and where a strip breaks (`. . .`);
+# - an n and a p device gated by one net share one poly line when they sit in one column;
+# - the widths: a strip's w= and a device's own width (net@<um>), the total over a
+#   device's fingers within the range its `device` line gives, in as many fingers as you
+#   like.
+# Every device below must sit in the strips with its gate and its two nets (either way
+# round); the build names each device missing, extra or out of its range.
 cell gatelabs__lsiso_1
 template double
 pins A:in SLEEP:in X:out
-strip n w=0.65 : . . . . VGND AB Q AB VGND A QB A VGND A AB
-strip p w=1.00 : . . . . . . . . . . . . VDDL A AB
-strip p w=0.42 row=1 : . . . . . . . . . . . . . . . . . . . . . . Q QB VPWR Q QB
-strip p w=0.84 row=1 : . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . X QB ~M SLEEP VPWR
-strip n w=0.65 row=1 : . . . . . . . . . . . . . . . . . . . . . . . . . . . . . . VGND QB X SLEEP VGND
+
+# The lab's devices, as LVS sees lsiso_1.cdl (parallel fingers merged):
+# device <name> <kind> g=<gate> d=<net> s=<net> w=<min>..<max> l=<um>
+device MNI n g=A d=AB s=VGND w=0.49..0.975 l=0.15
+device MPI p g=A d=AB s=VDDL w=0.75..1.50 l=0.15
+device MNQ1 n g=AB d=Q s=VGND w=0.975..1.95 l=0.15
+device MNQB1 n g=A d=QB s=VGND w=0.975..1.95 l=0.15
+device MPQ p g=QB d=Q s=VPWR w=0.36..0.63 l=0.15
+device MPQB p g=Q d=QB s=VPWR w=0.36..0.63 l=0.15
+device MNO1 n g=SLEEP d=X s=VGND w=0.49..0.975 l=0.15
+device MNO2 n g=QB d=X s=VGND w=0.49..0.975 l=0.15
+device MPO1 p g=SLEEP d=M s=VPWR w=0.63..1.26 l=0.15
+device MPO2 p g=QB d=X s=M w=0.63..1.26 l=0.15
+
+# Your strips: write each one's tokens after its `:` with its w= before it
+# (`strip n w=<um> : <tokens>`); add strips where you need them, leave unused ones empty.
+strip n row=0 :
+strip p row=0 :
+strip n row=1 :
+strip p row=1 :

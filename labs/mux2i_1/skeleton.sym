@@ -1,10 +1,33 @@
-# mux2i_1 lab skeleton: the eight devices of the reference, placed, nothing wired.
-# Left: the output inverter (nfet/pfet gated by M) and the S inverter (gated by S, output
-# SB) share VGND / VPWR. Right, after a diffusion break: the two transmission gates share
-# M in the middle; the S gate column turns on the A1 nfet and the A0 pfet, the SB column
-# the A0 nfet and the A1 pfet. Keep the devices; write the wiring in mux2i_1.route.
+# Lab mux2i_1 skeleton, written by `gatelabs skeleton --lab mux2i_1` from lab.toml and
+# mux2i_1.cdl. Copy it to mux2i_1.sym (and skeleton.route to mux2i_1.route) and work there.
+#
+# You decide the layout (docs/format.md, and the lab sheet README.md):
+# - which devices share diffusion: devices of one kind with a net in common can sit side
+#   by side in one strip, that net one contact between their gates; a strip that visits
+#   each device once (an Euler path) needs no break;
+# - the order of the columns, and where a strip breaks (`. . .`);
+# - an n and a p device gated by one net share one poly line when they sit in one column;
+# - the widths: a strip's w= and a device's own width (net@<um>), the total over a
+#   device's fingers within the range its `device` line gives, in as many fingers as you
+#   like.
+# Every device below must sit in the strips with its gate and its two nets (either way
+# round); the build names each device missing, extra or out of its range.
 cell gatelabs__mux2i_1
 template unithd
 pins A0:in A1:in S:in Y:out
-strip n w=0.60 : Y M VGND S SB . . . A1 S M SB A0
-strip p w=0.64 : Y M VPWR S SB . . . A0 S M SB A1
+
+# The lab's devices, as LVS sees mux2i_1.cdl (parallel fingers merged):
+# device <name> <kind> g=<gate> d=<net> s=<net> w=<min>..<max> l=<um>
+device MNS n g=S d=SB s=VGND w=0.45..0.90 l=0.15
+device MPS p g=S d=SB s=VPWR w=0.48..0.96 l=0.15
+device MN1 n g=S d=A1 s=M w=0.45..0.90 l=0.15
+device MP1 p g=SB d=M s=A1 w=0.48..0.96 l=0.15
+device MN0 n g=SB d=M s=A0 w=0.45..0.90 l=0.15
+device MP0 p g=S d=A0 s=M w=0.48..0.96 l=0.15
+device MNY n g=M d=VGND s=Y w=0.45..0.90 l=0.15
+device MPY p g=M d=VPWR s=Y w=0.48..0.96 l=0.15
+
+# Your strips: write each one's tokens after its `:` with its w= before it
+# (`strip n w=<um> : <tokens>`); add strips where you need them, leave unused ones empty.
+strip n :
+strip p :

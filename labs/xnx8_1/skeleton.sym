@@ -1,9 +1,34 @@
-# xnx8_1 lab skeleton: the nine devices of the reference, placed, nothing wired.
-# n: the X inverter and the A.B stack pulling X low, then the pass pair A-[B]-XN-[A]-B.
-# p: the X inverter, the A.B stack, the feedback pfet (gate X).
-# Keep the devices; write the wiring in xnx8_1.route.
+# Lab xnx8_1 skeleton, written by `gatelabs skeleton --lab xnx8_1` from lab.toml and
+# xnx8_1.cdl. Copy it to xnx8_1.sym (and skeleton.route to xnx8_1.route) and work there.
+#
+# You decide the layout (docs/format.md, and the lab sheet README.md):
+# - which devices share diffusion: devices of one kind with a net in common can sit side
+#   by side in one strip, that net one contact between their gates; a strip that visits
+#   each device once (an Euler path) needs no break;
+# - the order of the columns, and where a strip breaks (`. . .`);
+# - an n and a p device gated by one net share one poly line when they sit in one column;
+# - the widths: a strip's w= and a device's own width (net@<um>), the total over a
+#   device's fingers within the range its `device` line gives, in as many fingers as you
+#   like.
+# Every device below must sit in the strips with its gate and its two nets (either way
+# round); the build names each device missing, extra or out of its range.
 cell gatelabs__xnx8_1
 template unithd
 pins A:in B:in X:out XN:out
-strip n w=0.52 : VGND XN@0.65 X A ~N B VGND . . . A B XN A B
-strip p w=0.64 : X XN@0.50 VPWR A@0.75 ~M B@0.75 XN X@0.52 VPWR
+
+# The lab's devices, as LVS sees xnx8_1.cdl (parallel fingers merged):
+# device <name> <kind> g=<gate> d=<net> s=<net> w=<min>..<max> l=<um>
+device MNA n g=A d=XN s=B w=0.39..0.78 l=0.15
+device MNB n g=B d=XN s=A w=0.39..0.78 l=0.15
+device MPB p g=B d=XN s=M w=0.565..1.125 l=0.15
+device MPA p g=A d=M s=VPWR w=0.565..1.125 l=0.15
+device MPF p g=X d=XN s=VPWR w=0.39..0.78 l=0.15
+device MNSA n g=A d=X s=N w=0.39..0.78 l=0.15
+device MNSB n g=B d=N s=VGND w=0.39..0.78 l=0.15
+device MNX n g=XN d=X s=VGND w=0.49..0.975 l=0.15
+device MPX p g=XN d=X s=VPWR w=0.375..0.75 l=0.15
+
+# Your strips: write each one's tokens after its `:` with its w= before it
+# (`strip n w=<um> : <tokens>`); add strips where you need them, leave unused ones empty.
+strip n :
+strip p :

@@ -21,8 +21,17 @@
 //!
 //! [complements]
 //! EN_B = "EN"        # EN_B is always driven as !EN
+//!
+//! # [sizing]         # each device's total width may be drawn from `low` to `high` times
+//! # low = 0.75       # the reference device's (defaults 0.75 and 1.5), rounded inward to
+//! # high = 1.5       # the 5 nm grid and never below the kit's minimum width of the model
 //! ```
-use crate::tech::{self, Template};
+//!
+//! The lab's device list ([`Lab::devices`]) is the reference netlist's transistors as
+//! netgen sees them (parallel fingers merged), each with the width range `[sizing]` gives:
+//! the builder checks a student's strips against it, and LVS accepts a width inside it.
+use crate::device_list::ListedDevice;
+use crate::tech::{self, Device, Template};
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -32,6 +41,47 @@ use std::path::{Path, PathBuf};
 pub const FULL_SWING_VOL: f64 = 0.10;
 /// ... and a high output at least this fraction.
 pub const FULL_SWING_VOH: f64 = 0.90;
+
+/// Default `[sizing]`: a device may be drawn from 0.75 ...
+pub const SIZING_LOW: f64 = 0.75;
+/// ... to 1.5 times the reference device's total width.
+pub const SIZING_HIGH: f64 = 1.5;
+
+/// How far a device's total width may stray from the reference's: `[sizing]` of lab.toml.
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sizing {
+    #[serde(default = "sizing_low")]
+    pub low: f64,
+    #[serde(default = "sizing_high")]
+    pub high: f64,
+}
+
+fn sizing_low() -> f64 {
+    SIZING_LOW
+}
+fn sizing_high() -> f64 {
+    SIZING_HIGH
+}
+
+impl Default for Sizing {
+    fn default() -> Sizing {
+        Sizing { low: SIZING_LOW, high: SIZING_HIGH }
+    }
+}
+
+impl Sizing {
+    /// The allowed total width (nm, both ends included) of a `device` whose reference
+    /// width is `w` nm: rounded inward to the grid, never below the kit's minimum width of
+    /// the model.
+    pub fn range(&self, device: Device, w: i64) -> (i64, i64) {
+        let grid = tech::GRID as f64;
+        // The small slack keeps an exact product (0.75 x 420 = 315) on its own grid step.
+        let low = ((self.low * w as f64 / grid) - 1e-9).ceil() as i64 * tech::GRID;
+        let high = ((self.high * w as f64 / grid) + 1e-9).floor() as i64 * tech::GRID;
+        (low.max(device.model_min_width()), high)
+    }
+}
 
 /// An output pin and the levels it must reach.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -80,6 +130,8 @@ struct LabFile {
     down_shifter: bool,
     #[serde(default)]
     high_inputs: Vec<String>,
+    #[serde(default)]
+    sizing: Sizing,
 }
 
 /// A loaded, checked lab.
@@ -107,6 +159,9 @@ pub struct Lab {
     /// Inputs that swing to VPWR in a level-shifter lab all the same (an isolation enable);
     /// the contention sweep holds them at 0.
     pub high_inputs: Vec<String>,
+    pub sizing: Sizing,
+    /// The reference netlist's devices with their width ranges (see the module text).
+    pub devices: Vec<ListedDevice>,
 }
 
 /// The labs folder shipped with the project.
@@ -137,10 +192,27 @@ impl Lab {
             low_supply_volts: raw.low_supply_volts,
             down_shifter: raw.down_shifter,
             high_inputs: raw.high_inputs,
+            sizing: raw.sizing,
+            devices: Vec::new(),
             dir,
         };
         lab.validate().with_context(|| format!("{}", file.display()))?;
-        Ok(lab)
+        let devices = lab.device_list().with_context(|| format!("{}", file.display()))?;
+        Ok(Lab { devices, ..lab })
+    }
+
+    /// The reference netlist's devices, each with its width range, cited at its CDL line.
+    fn device_list(&self) -> Result<Vec<ListedDevice>> {
+        let devices = super::cdl::read_devices(&self.netlist, &self.cell)?;
+        // Cited without the lab folder's `../..`.
+        let file = std::fs::canonicalize(&self.netlist).unwrap_or_else(|_| self.netlist.clone());
+        Ok(devices
+            .into_iter()
+            .map(|d| {
+                let (w_min, w_max) = self.sizing.range(d.device, d.w);
+                ListedDevice { name: d.name, device: d.device, gate: d.gate, drain: d.drain, source: d.source, w_min, w_max, l: d.l, file: file.clone(), line: d.line }
+            })
+            .collect())
     }
 
     /// Names of the labs under `labs_dir` (folders with a `lab.toml`), sorted.
@@ -181,6 +253,10 @@ impl Lab {
             if !(0.0..1.0).contains(&o.vol_max) || !(0.0..=1.0).contains(&o.voh_min) || o.vol_max >= o.voh_min {
                 bail!("output {}: need 0 <= vol_max < voh_min <= 1, found {} and {}", o.name, o.vol_max, o.voh_min);
             }
+        }
+        // The reference's own widths must lie in their ranges.
+        if !(self.sizing.low > 0.0 && self.sizing.low <= 1.0 && self.sizing.high >= 1.0) {
+            bail!("[sizing]: need 0 < low <= 1 <= high, found low = {} and high = {}", self.sizing.low, self.sizing.high);
         }
         for file in [&self.netlist, &self.model] {
             if !file.is_file() {
@@ -254,6 +330,8 @@ mod tests {
             low_supply_volts: None,
             down_shifter: false,
             high_inputs: Vec::new(),
+            sizing: Sizing::default(),
+            devices: Vec::new(),
         }
     }
 
@@ -265,6 +343,32 @@ mod tests {
             [[false, false, true], [false, true, false], [true, false, true], [true, true, false]]
         );
         assert_eq!(lab(&[]).vectors().len(), 8);
+    }
+
+    #[test]
+    fn a_width_range_is_rounded_inward_and_kept_above_the_kit_minimum() {
+        let default = Sizing::default();
+        // 0.75 x 0.42 = 0.315 is below the models' 0.36 and 0.42 um minimums.
+        assert_eq!(default.range(Device::Nfet, 420), (360, 630));
+        assert_eq!(default.range(Device::PfetHvt, 420), (360, 630));
+        assert_eq!(default.range(Device::NfetLvt, 500), (420, 750));
+        assert_eq!(default.range(Device::PfetHvt, 640), (480, 960));
+        // 0.75 x 0.65 = 0.4875 rounds up, 1.5 x 0.65 = 0.975 is on the grid.
+        assert_eq!(default.range(Device::Nfet, 650), (490, 975));
+        assert_eq!(Sizing { low: 0.9, high: 1.1 }.range(Device::PfetHvt, 1000), (900, 1100));
+        let raw: LabFile = toml::from_str("cell='c'\nnetlist='n'\nmodel='m'\ninputs=['A']\n[[outputs]]\nname='Y'\n[sizing]\nhigh=2.0\n").unwrap();
+        assert_eq!(raw.sizing, Sizing { low: SIZING_LOW, high: 2.0 });
+    }
+
+    #[test]
+    fn every_lab_lists_its_netlist_devices_with_fingers_merged() {
+        let lab = Lab::load(&default_labs_dir(), "tg_1").unwrap();
+        let lines: Vec<String> = lab.devices.iter().map(|d| d.statement()).collect();
+        assert_eq!(lines, ["device MN n g=EN d=A s=Y w=0.36..0.63 l=0.15", "device MP p g=EN_B d=Y s=A w=0.48..0.96 l=0.15"]);
+        let fa = Lab::load(&default_labs_dir(), "fa28_1").unwrap();
+        let cout = fa.devices.iter().find(|d| d.name == "MNC1").unwrap();
+        assert_eq!((cout.w_min, cout.w_max), (630, 1260), "two fingers of 0.42 um: 0.84 um in all");
+        assert!(fa.devices.iter().all(|d| d.name != "MNC2"));
     }
 
     #[test]

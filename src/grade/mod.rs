@@ -9,12 +9,14 @@
 //!
 //! A tool that cannot be run to its end ([`ToolError`]) is an infrastructure error: grading
 //! stops with it and gives no grade, since it says nothing about any submission.
+pub mod cdl;
 pub mod checks;
 pub mod expect;
 pub mod flat_gds;
 pub mod lab;
 pub mod report;
 pub mod sim;
+pub mod skeleton;
 pub mod submission;
 
 use anyhow::{bail, Context as _, Result};

@@ -356,6 +356,8 @@ mod tests {
             low_supply_volts: None,
             down_shifter: false,
             high_inputs: Vec::new(),
+            sizing: Default::default(),
+            devices: Vec::new(),
         }
     }
 

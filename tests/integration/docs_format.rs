@@ -78,10 +78,10 @@ fn the_worked_examples_build() {
     let examples = examples(&doc());
     assert!(examples.len() >= 3, "docs/format.md has {} worked examples", examples.len());
     let built: Vec<String> = examples.iter().map(|(sym, route)| build_example(sym, route, &dir).unwrap_or_else(|e| panic!("docs/format.md example: {e}"))).collect();
-    assert_eq!(built, ["doc_nand2", "doc_tbuf", "doc_lvt"]);
+    assert_eq!(built, ["doc_nand2", "doc_nand2_listed", "doc_tbuf", "doc_lvt"]);
     // The examples use every token form the grammar has.
     let all: String = examples.iter().map(|(sym, _)| sym.as_str()).collect();
-    for form in ["~", " . ", "@", " /", "n.lvt", ":in", ":out"] {
+    for form in ["~", " . ", "@", " /", "n.lvt", ":in", ":out", "\ndevice "] {
         assert!(all.contains(form), "no worked example uses `{form}`");
     }
 }
@@ -92,6 +92,32 @@ fn a_damaged_example_fails_to_build() {
     let (sym, route) = examples(&doc()).remove(0);
     let e = build_example(&sym.replace("strip n ", "strip q "), &route, &dir).unwrap_err();
     assert!(e.contains("doc_nand2.sym:") && e.contains("expected strip kind `n`, `p` or `n.lvt`, found `q`"), "{e}");
+}
+
+/// The lines of the first `text` block after `heading_text` in `text`.
+fn text_block_after(text: &str, heading_text: &str) -> Vec<String> {
+    let after = &text[text.find(heading_text).expect("the doc has the passage")..];
+    let body = &after[after.find("```text\n").expect("a text block follows") + 8..];
+    body[..body.find("```").unwrap()].lines().map(String::from).collect()
+}
+
+#[test]
+fn the_device_list_example_fails_as_the_doc_shows_when_damaged() {
+    let dir = scratch("damaged-device-list");
+    let (sym, route) = examples(&doc()).remove(1);
+    assert!(sym.contains("cell gatelabs__doc_nand2_listed"), "{sym}");
+    let strip = "strip p w=0.42 : VPWR A Y B VPWR";
+    let e = build_example(&sym.replace(strip, "strip p :"), &route, &dir).unwrap_err();
+    let shown = text_block_after(&doc(), "With the p strip left empty");
+    let got: Vec<&str> = e.lines().collect();
+    assert_eq!(got.len(), shown.len(), "{e}");
+    for (line, doc_line) in got.iter().zip(&shown) {
+        assert!(line.ends_with(doc_line.as_str()), "the doc shows `{doc_line}`, the build says `{line}`");
+    }
+    // The pfets' range ends at 0.63 um: exactly there builds, 5 nm over does not.
+    assert!(build_example(&sym.replace(strip, "strip p w=0.63 : VPWR A Y B VPWR"), &route, &dir).is_ok());
+    let e = build_example(&sym.replace(strip, "strip p w=0.635 : VPWR A Y B VPWR"), &route, &dir).unwrap_err();
+    assert!(e.contains("doc_nand2_listed.sym:9: device MPA (p, gate A, between VPWR and Y): total width 0.635 um is outside its range 0.36..0.63 um"), "{e}");
 }
 
 /// Every word the parsers accept that `text` does not show as code (`word`, keys as `w=`).
@@ -106,7 +132,7 @@ fn missing_words(text: &str) -> Vec<String> {
     words.extend(routescript::COST_KNOBS);
     words.extend(routescript::LAYERS.map(|(w, _)| w));
     let plain = words.into_iter().map(|w| format!("`{w}`"));
-    let keys = symbolic::STRIP_KEYS.into_iter().chain([routescript::NET_ROUTER_OPTION]).map(|k| format!("{k}="));
+    let keys = symbolic::STRIP_KEYS.into_iter().chain(symbolic::DEVICE_KEYS).chain([routescript::NET_ROUTER_OPTION]).map(|k| format!("{k}="));
     plain.chain(keys).filter(|w| !text.contains(w.as_str())).collect()
 }
 
@@ -121,6 +147,7 @@ fn a_doc_without_a_keyword_fails_the_word_check() {
     assert_eq!(missing_words(&text.replace("`growth`", "growth")), ["`growth`"]);
     assert_eq!(missing_words(&text.replace("`n.lvt`", "n.lvt")), ["`n.lvt`"]);
     assert_eq!(missing_words(&text.replace("row=", "row")), ["row="]);
+    assert_eq!(missing_words(&text.replace("`device`", "device")), ["`device`"]);
 }
 
 /// Whether a lab sheet links docs/format.md (a relative Markdown link from labs/<lab>/).

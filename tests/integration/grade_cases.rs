@@ -22,6 +22,11 @@ fn problems(case: &support::Case, grade: &Grade) -> Vec<String> {
             }
         }
     }
+    if let Some(total) = case.total {
+        if (grade.total() - total).abs() > 1e-9 {
+            problems.push(format!("the total should be {total}, is {}", grade.total()));
+        }
+    }
     for r in &case.reason {
         let text = grade.check(&r.check).map(|c| format!("{}\n{}", c.outcome.reason, c.outcome.details.join("\n")));
         if !text.as_deref().unwrap_or("").contains(&r.contains) {

@@ -38,6 +38,10 @@ pub struct Case {
     pub kit_cell: Option<String>,
     /// Lines added to a made .mag before its labels.
     pub mag_extra: Option<String>,
+    /// `made = "appended"`: the line added at the end of the submission's `.route`.
+    pub append: Option<String>,
+    /// The total score the grade must come to, when given.
+    pub total: Option<f64>,
     #[serde(default = "yes")]
     pub mask_hints: bool,
     #[serde(default)]
@@ -183,6 +187,20 @@ pub fn stage(lab: &str, case: &Case, reference: &Path, dir: &Path) -> PathBuf {
             copy_files(&root().join("tests/cases").join(lab).join(from), &target);
             mag(&target);
         }
+        (Some(from), Some("appended")) => {
+            copy_files(&root().join("tests/cases").join(lab).join(from), &target);
+            let line = case.append.as_deref().expect("an appended case names the line it `append`s");
+            let routes: Vec<PathBuf> = std::fs::read_dir(&target).unwrap().flatten().map(|e| e.path()).filter(|p| p.extension().is_some_and(|e| e == "route")).collect();
+            let [route] = routes.as_slice() else { panic!("case {}: {} holds {} .route files, not one", case.name, target.display(), routes.len()) };
+            let text = std::fs::read_to_string(route).unwrap();
+            std::fs::write(route, format!("{text}{line}\n")).unwrap();
+        }
+        (Some(from), Some("built")) => {
+            let sources = CellSources::find(&root().join("tests/cases").join(lab).join(from)).unwrap();
+            let built = sources.build().unwrap_or_else(|e| panic!("case {}: {e:#}", case.name));
+            let bytes = gatelabs::write::gds::to_bytes(&built.layout).unwrap();
+            gatelabs::write::write_atomic(&target.join(format!("{cell}.gds")), &bytes).unwrap();
+        }
         (None, Some("edit")) => {
             let edits: Vec<Edit> = case.edits.iter().map(edit).collect();
             let count = edit_gds(reference, &cell, &edits, &target.join(format!("{cell}.gds"))).unwrap();
@@ -194,7 +212,7 @@ pub fn stage(lab: &str, case: &Case, reference: &Path, dir: &Path) -> PathBuf {
             let kit_cell = case.kit_cell.as_deref().expect("a made kit case names its `kit_cell`");
             kit_renamed(kit_cell, &cell, &target.join(format!("{cell}.gds")));
         }
-        _ => panic!("case {}: give either `submission` or `made = \"edit\" | \"mag\" | \"kit\"`", case.name),
+        _ => panic!("case {}: give `submission` (with or without `made = \"mag\" | \"appended\" | \"built\"`) or `made = \"edit\" | \"mag\" | \"kit\"`", case.name),
     }
     target
 }

@@ -6,6 +6,7 @@
 //! benches/measure, which includes some of the support files below.
 mod adders;
 mod blocks_common;
+mod build_cli;
 mod charz_cells;
 mod charz_inv;
 mod charz_support;
@@ -25,6 +26,7 @@ mod model_probe;
 mod models;
 mod pin_exit;
 mod route_corner_pinch;
+mod route_shared_tail;
 mod signoff_abut;
 mod signoff_drc;
 mod signoff_lvs;

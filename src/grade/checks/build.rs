@@ -1,9 +1,11 @@
 //! `build`: turn the submission into a GDS whose top cell is the lab's cell. A symbolic
 //! source goes through the project's builder, a `.mag` through Magic (read, `gds write`),
-//! a `.gds` is read as handed in. Parse errors name the file and line.
+//! a `.gds` is read as handed in. Parse errors name the file and line; so does every
+//! device of the lab the strips miss, lack or size out of range.
 use super::{BuiltLayout, Check, Context, Outcome};
 use crate::grade::flat_gds::GdsFile;
 use crate::grade::submission::Source;
+use crate::device_list::ListedDevice;
 use crate::tool::{self, ToolError};
 use crate::{build, write};
 use std::path::{Path, PathBuf};
@@ -27,7 +29,7 @@ fn build(ctx: &mut Context) -> Result<Outcome, ToolError> {
         Err(problem) => return Ok(Outcome::fail(problem.clone())),
     };
     let made = match &source {
-        Source::Symbolic { sym, route } => from_symbolic(sym, route, &ctx.work_dir),
+        Source::Symbolic { sym, route } => from_symbolic(sym, route, &ctx.lab.devices, &ctx.work_dir),
         Source::Mag(mag) => mag_to_gds(mag, &ctx.lab.cell, &ctx.work_dir)?,
         Source::Gds(gds) => std::path::absolute(gds).map_err(|e| format!("{}: {e}", gds.display())),
     };
@@ -38,7 +40,11 @@ fn build(ctx: &mut Context) -> Result<Outcome, ToolError> {
 fn check_built(ctx: &mut Context, source: &Source, made: Result<PathBuf, String>) -> Outcome {
     let gds = match made {
         Ok(gds) => gds,
-        Err(problem) => return Outcome::fail(problem),
+        Err(problem) => {
+            // A problem of several lines (every device the strips lack): the first is the reason.
+            let mut lines = problem.lines().map(String::from);
+            return Outcome::fail(lines.next().unwrap_or_default()).with_details(lines);
+        }
     };
     let file = match GdsFile::read(&gds) {
         Ok(file) => file,
@@ -66,11 +72,12 @@ fn check_built(ctx: &mut Context, source: &Source, made: Result<PathBuf, String>
     Outcome::pass(format!("{cell} {how} {shown}")).with_file(gds)
 }
 
-/// Builds the symbolic source and writes `<work>/<cell>.gds`. The builder's work is bounded
-/// by counts (the source's size limit, the routers' rip-up, negotiation and pass counts),
-/// so it is simply run.
-fn from_symbolic(sym: &Path, route: &Path, work: &Path) -> Result<PathBuf, String> {
-    let built = build::build(sym, route).map_err(|e| format!("{e:#}"))?;
+/// Builds the symbolic source, its strips checked against the lab's `devices` (whatever
+/// the source's own `device` lines say), and writes `<work>/<cell>.gds`. The builder's work
+/// is bounded by counts (the source's size limit, the routers' rip-up, negotiation and pass
+/// counts), so it is simply run.
+fn from_symbolic(sym: &Path, route: &Path, devices: &[ListedDevice], work: &Path) -> Result<PathBuf, String> {
+    let built = build::build_listed(sym, route, Some(devices)).map_err(|e| format!("{e:#}"))?;
     let gds = work.join(format!("{}.gds", built.layout.name));
     let bytes = write::gds::to_bytes(&built.layout).map_err(|e| format!("writing GDS: {e:#}"))?;
     write::write_atomic(&gds, &bytes).map_err(|e| format!("writing {}: {e:#}", gds.display()))?;

@@ -1,9 +1,24 @@
 //! `lvs`: netgen compares the extracted devices-only netlist with the lab's reference
 //! netlist. A failure's reason names the first cause in the order a person fixes them:
 //! device counts by model, then devices wired differently (the nets that differ), then
-//! device properties (W, L, nf: layout value vs reference), then pins. Details list
+//! device properties (W, L: layout value vs reference), then pins. Details list
 //! everything that differs, pins last.
+//!
+//! Widths are the student's within the lab's ranges ([`crate::grade::lab::Sizing`]): a W
+//! difference on a matched device passes when the layout's total W lies in that device's
+//! range and fails naming the device, the value and the range otherwise; nf and m (the
+//! finger count) are the student's choice. What netgen 1.5.321 was seen to report, on
+//! hand-written netlists and on Magic's extraction of the lab cells: it merges parallel
+//! devices on both sides before comparing ("Merged 2 parallel devices"), so two fingers
+//! of 0.4 um face a reference of one 0.64 um device as `w circuit1: 0.8 circuit2: 0.64`;
+//! it lists every matched pair whose properties differ (four pairs, four blocks), each
+//! as `<model>:<layout instance> vs. <model>:<reference instance>:` followed by one line
+//! per property; a merged reference device is named after its first finger (`MN1` for
+//! `XMN1` and `XMN2`), as the lab's device list names it. Magic writes no nf or m, so
+//! those lines come only with a hand-made netlist.
 use super::{Check, Context, Outcome, Problem};
+use crate::device_list::ListedDevice;
+use crate::signoff::lvs::PropertyMismatch;
 use crate::signoff::{self, LvsReport};
 use crate::tool::ToolError;
 
@@ -27,18 +42,68 @@ impl Check for Lvs {
             Err(e) => return Ok(Outcome::fail(format!("netgen failed: {}", e.into_problem()?))),
         };
         let reference = file_name(&ctx.lab.netlist);
-        let outcome = if report.matched {
-            Outcome::pass(format!("matches {reference}"))
+        let judged: Vec<Judged> = report.property_mismatches.iter().map(|p| judge(p, &ctx.lab.devices)).collect();
+        let properties = judged.iter().map(|j| match j {
+            Judged::Accepted(why) => format!("accepted: {why}"),
+            Judged::Failed(why) => format!("property: {why}"),
+        });
+        let outcome = if matches(&report, &judged) {
+            Outcome::pass(format!("matches {reference}")).with_details(properties)
         } else {
-            Outcome::fail(format!("does not match {reference}: {}", first_cause(&report)))
-                .with_details(report.summary().lines().map(String::from))
+            // The summary's raw property lines give way to the judged ones.
+            let summary = report.summary().lines().filter(|l| !l.starts_with("property: ")).map(String::from).collect::<Vec<_>>();
+            Outcome::fail(format!("does not match {reference}: {}", first_cause(&report, &judged)))
+                .with_details(summary)
+                .with_details(properties)
         };
         Ok(outcome.with_file(report.report_file))
     }
 }
 
+/// What the grader makes of one property difference netgen reports.
+#[derive(Debug, Clone, PartialEq)]
+enum Judged {
+    /// The student's choice (a width in range, a finger count): why it is fine.
+    Accepted(String),
+    /// The sentence naming what is wrong.
+    Failed(String),
+}
+
+/// A W inside the reference device's range, or an nf or m, is accepted; any other
+/// difference fails, as does a W of a device the lab does not list.
+fn judge(p: &PropertyMismatch, devices: &[ListedDevice]) -> Judged {
+    let name = p.reference_device.rsplit_once(':').map_or(p.reference_device.as_str(), |(_, name)| name);
+    match p.property.as_str() {
+        "w" => {
+            let Some(d) = devices.iter().find(|d| d.name == name) else {
+                return Judged::Failed(format!("{}; the lab lists no device {name} with a width range", p.describe()));
+            };
+            let Some(w) = p.layout.parse::<f64>().ok().map(|um| (um * 1000.0).round() as i64) else {
+                return Judged::Failed(p.describe());
+            };
+            let said = format!("device {}: W is {} um in the layout, {} um in the reference", d.describe(), p.layout, p.reference);
+            if (d.w_min..=d.w_max).contains(&w) {
+                Judged::Accepted(format!("{said}, inside its range {}", d.range()))
+            } else {
+                Judged::Failed(format!("{said}, outside its range {}", d.range()))
+            }
+        }
+        "nf" | "m" => Judged::Accepted(format!("{}: the finger count is the student's choice", p.describe())),
+        _ => Judged::Failed(p.describe()),
+    }
+}
+
+/// The circuits match uniquely with their pins, and every property difference is accepted.
+fn matches(report: &LvsReport, judged: &[Judged]) -> bool {
+    let unread_property_errors = report.property_errors && report.property_mismatches.is_empty();
+    report.final_result.starts_with("Circuits match uniquely")
+        && !report.pin_matching_failed
+        && !unread_property_errors
+        && judged.iter().all(|j| matches!(j, Judged::Accepted(_)))
+}
+
 /// The first thing to fix, as one sentence.
-fn first_cause(report: &LvsReport) -> String {
+fn first_cause(report: &LvsReport, judged: &[Judged]) -> String {
     let counts: Vec<String> = report
         .model_counts
         .iter()
@@ -64,10 +129,13 @@ fn first_cause(report: &LvsReport) -> String {
             nets(|m| &m.reference)
         );
     }
-    if let Some(first) = report.property_mismatches.first() {
-        let more = report.property_mismatches.len() - 1;
-        let more = if more > 0 { format!(" (and {more} more property differences)") } else { String::new() };
-        return format!("{}{more}", first.describe());
+    let failed: Vec<&String> = judged.iter().filter_map(|j| match j {
+        Judged::Failed(why) => Some(why),
+        Judged::Accepted(_) => None,
+    }).collect();
+    if let Some((first, rest)) = failed.split_first() {
+        let more = if rest.is_empty() { String::new() } else { format!(" (and {} more property differences)", rest.len()) };
+        return format!("{first}{more}");
     }
     if let Some(pin) = report.mismatched_pins.first() {
         return format!("the circuits match but the pins do not: layout pin `{}` matches reference `{}`", pin.layout, pin.reference);
@@ -77,4 +145,55 @@ fn first_cause(report: &LvsReport) -> String {
 
 fn file_name(path: &std::path::Path) -> String {
     path.file_name().unwrap_or_default().to_string_lossy().into_owned()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::grade::lab::{default_labs_dir, Lab};
+
+    fn w_of_mp(layout: &str) -> PropertyMismatch {
+        PropertyMismatch {
+            layout_device: "sky130_fd_pr__pfet_01v8_hvt:1".into(),
+            reference_device: "sky130_fd_pr__pfet_01v8_hvt:MP".into(),
+            property: "w".into(),
+            layout: layout.into(),
+            reference: "0.64".into(),
+        }
+    }
+
+    #[test]
+    fn a_width_is_accepted_inside_its_range_and_fails_5_nm_past_either_end() {
+        let lab = Lab::load(&default_labs_dir(), "tg_1").unwrap();
+        for inside in ["0.48", "0.96", "0.8"] {
+            assert!(matches!(judge(&w_of_mp(inside), &lab.devices), Judged::Accepted(_)), "{inside}");
+        }
+        for outside in ["0.475", "0.965"] {
+            assert_eq!(
+                judge(&w_of_mp(outside), &lab.devices),
+                Judged::Failed(format!("device MP (p, gate EN_B, between Y and A): W is {outside} um in the layout, 0.64 um in the reference, outside its range 0.48..0.96 um"))
+            );
+        }
+        let unknown = PropertyMismatch { reference_device: "sky130_fd_pr__pfet_01v8_hvt:MQ".into(), ..w_of_mp("0.64") };
+        assert!(matches!(judge(&unknown, &lab.devices), Judged::Failed(why) if why.contains("lists no device MQ")));
+        let length = PropertyMismatch { property: "l".into(), layout: "0.18".into(), reference: "0.15".into(), ..w_of_mp("") };
+        assert!(matches!(judge(&length, &lab.devices), Judged::Failed(_)));
+        let fingers = PropertyMismatch { property: "nf".into(), layout: "2".into(), reference: "1".into(), ..w_of_mp("") };
+        assert!(matches!(judge(&fingers, &lab.devices), Judged::Accepted(_)));
+    }
+
+    #[test]
+    fn a_match_needs_every_property_difference_accepted_and_every_error_read() {
+        let report = |property_errors: bool, mismatches: Vec<PropertyMismatch>| LvsReport {
+            final_result: "Circuits match uniquely.".into(),
+            property_errors,
+            property_mismatches: mismatches,
+            ..LvsReport::default()
+        };
+        let accepted = [Judged::Accepted(String::new())];
+        assert!(matches(&report(true, vec![w_of_mp("0.8")]), &accepted));
+        assert!(!matches(&report(true, vec![w_of_mp("0.8")]), &[Judged::Failed(String::new())]));
+        assert!(!matches(&report(true, Vec::new()), &[]), "property errors with no difference read must fail");
+        assert!(matches(&report(false, Vec::new()), &[]));
+    }
 }

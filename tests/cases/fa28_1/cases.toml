@@ -40,11 +40,21 @@ edits = [{ op = "remove", layer = [66, 44], box = [3.56, 0.34, 3.72, 0.50] }]
 fails = ["lvs"]
 passes = ["build", "template", "extract"]
 
-# The unfinished skeleton handed to students: devices, contacts, rails and pin labels,
-# no wiring.
+# The skeleton handed to students, as shipped: its strips are empty, so the build names
+# every device of the lab as missing and no later check runs; nothing scores.
 [[case]]
 name = "skeleton"
 submission = "../../../labs/fa28_1"
-fails = ["lvs", "sim"]
-passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
-reason = { check = "lvs", contains = "Netlists do not match" }
+fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = { check = "build", contains = "skeleton.sym:21: device MNS (n, gate SN, between SUM and VGND) has no place in the strips" }
+total = 0.0
+
+# The skeleton with the one line `router negotiated` added: still no device placed.
+[[case]]
+name = "skeleton_negotiated"
+submission = "../../../labs/fa28_1"
+made = "appended"
+append = "router negotiated"
+fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = { check = "build", contains = "device MNS (n, gate SN, between SUM and VGND) has no place in the strips" }
+total = 0.0

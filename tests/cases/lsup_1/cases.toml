@@ -20,22 +20,44 @@ fails = ["lvs", "sim", "contention"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "Netlists do not match" }
 
-# Input nfets narrowed (see weak_pulldown/lsup_1.sym): DRC-clean and wired like the
-# reference. It still passes the two grading corners (ss is graded at VPWR 1.6 V, where
-# the loads are weaker), but not the contention sweep: at ss, VDDL 1.0 V and VPWR 1.8 V
-# the pull-down loses to the loads.
+# Input nfets narrowed (see weak_pulldown/lsup_1.sym) below their ranges: as a source, the
+# build names each.
 [[case]]
 name = "weak_pulldown"
 submission = "weak_pulldown"
+fails = ["build"]
+reason = { check = "build", contains = "weak_pulldown/lsup_1.sym:15: device MNQ1 (n, gate AB, between Q and VGND): total width 0.84 um over 2 fingers is outside its range 0.975..1.95 um" }
+
+# The same handed in as a GDS: DRC-clean and wired like the reference, its widths out of
+# range for LVS. It still passes the two grading corners (ss is graded at VPWR 1.6 V,
+# where the loads are weaker), but not the contention sweep: at ss, VDDL 1.0 V and VPWR
+# 1.8 V the pull-down loses to the loads.
+[[case]]
+name = "weak_pulldown_gds"
+submission = "weak_pulldown"
+made = "built"
 fails = ["lvs", "contention"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "sim"]
-reason = { check = "contention", contains = "ss  -40 C VDDL 1.0 V" }
+reason = [
+  { check = "contention", contains = "ss  -40 C VDDL 1.0 V" },
+  { check = "lvs", contains = "W is 0.84 um in the layout, 1.3 um in the reference, outside its range 0.975..1.95 um" },
+]
 
-# The unfinished skeleton handed to students: devices, contacts, rails, the VDDL well
-# and pin labels, no wiring.
+# The skeleton handed to students, as shipped: its strips are empty, so the build names
+# every device of the lab as missing and no later check runs; nothing scores.
 [[case]]
 name = "skeleton"
 submission = "../../../labs/lsup_1"
-fails = ["lvs", "sim", "contention"]
-passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
-reason = { check = "lvs", contains = "Netlists do not match" }
+fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = { check = "build", contains = "skeleton.sym:21: device MNI (n, gate A, between AB and VGND) has no place in the strips" }
+total = 0.0
+
+# The skeleton with the one line `router negotiated` added: still no device placed.
+[[case]]
+name = "skeleton_negotiated"
+submission = "../../../labs/lsup_1"
+made = "appended"
+append = "router negotiated"
+fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = { check = "build", contains = "device MNI (n, gate A, between AB and VGND) has no place in the strips" }
+total = 0.0

@@ -9,12 +9,23 @@ name = "reference"
 submission = "../../../cells/mux2i_1"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
 
-# A0 and A1 exchanged (symbolic source, wired as the reference): the same circuit with
-# two pins renamed, so netgen matches the devices but not the pins, and Y is wrong
-# whenever A0 != A1.
+# A0 and A1 exchanged (symbolic source, wired as the reference): the TG devices sit
+# between the wrong nets, which the build names.
 [[case]]
 name = "swapped_inputs"
 submission = "swapped_inputs"
+fails = ["build"]
+reason = [
+  { check = "build", contains = "mux2i_1.cdl:7: device MN1 (n, gate S, between A1 and M) has no place in the strips" },
+  { check = "build", contains = "swapped_inputs/mux2i_1.sym:8: the n device at column 10 (gate S, between A0 and M) is not in the device list" },
+]
+
+# The same handed in as a GDS: the same circuit with two pins renamed, so netgen matches
+# the devices but not the pins, and Y is wrong whenever A0 != A1.
+[[case]]
+name = "swapped_inputs_gds"
+submission = "swapped_inputs"
+made = "built"
 fails = ["lvs", "sim"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "pin: layout `A0` vs reference `A1`" }
@@ -56,14 +67,24 @@ edits = [{ op = "remove", layer = [66, 44], box = [2.12, 0.34, 2.28, 0.50] }]
 fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
 
-# The unfinished skeleton handed to students: devices, contacts, rails and pin labels,
-# no wiring.
+# The skeleton handed to students, as shipped: its strips are empty, so the build names
+# every device of the lab as missing and no later check runs; nothing scores.
 [[case]]
 name = "skeleton"
 submission = "../../../labs/mux2i_1"
-fails = ["lvs", "sim"]
-passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
-reason = { check = "lvs", contains = "Netlists do not match" }
+fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = { check = "build", contains = "skeleton.sym:21: device MNS (n, gate S, between SB and VGND) has no place in the strips" }
+total = 0.0
+
+# The skeleton with the one line `router negotiated` added: still no device placed.
+[[case]]
+name = "skeleton_negotiated"
+submission = "../../../labs/mux2i_1"
+made = "appended"
+append = "router negotiated"
+fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = { check = "build", contains = "device MNS (n, gate S, between SB and VGND) has no place in the strips" }
+total = 0.0
 
 # The kit's mux2i_1 renamed: a correct mux of another topology (no TGs). LVS must say
 # the device graphs differ (device counts by model) before any pin matching.

@@ -11,9 +11,14 @@
 #                  the .mag is written beside that folder's files
 #   made = "kit":  kit cell `kit_cell` flattened and renamed gatelabs__tg_1 (made from
 #                  the kit at test time, never committed)
-# `fails` lists checks that must fail, `passes` checks that must pass, and `reason`
-# (one `{ check, contains }` or a list) text the named check's reason (or details) must
-# contain.
+# or made at test time from a committed `submission` folder:
+#   made = "appended": the folder with the line `append` added at the end of its .route
+#   made = "built":    the folder's .sym and .route built by the project's builder (without
+#                      the lab's device list) and handed in as gatelabs__tg_1.gds, so the
+#                      later checks judge what the build check would have refused
+# `fails` lists checks that must fail, `passes` checks that must pass, `reason` (one
+# `{ check, contains }` or a list) text the named check's reason (or details) must
+# contain, and `total` the total score the grade must come to.
 
 [[case]]
 name = "reference"
@@ -96,30 +101,111 @@ edits = [{ op = "remove", layer = [66, 44], box = [0.20, 0.34, 0.36, 0.50] }]
 fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
 
-# The unfinished skeleton handed to students: builds, but A and Y are no pins yet.
+# The skeleton handed to students, as shipped: its strips are empty, so the build names
+# every device of the lab as missing and no later check runs; nothing scores.
 [[case]]
 name = "skeleton"
 submission = "../../../labs/tg_1"
-fails = ["template", "extract", "lvs", "sim"]
-passes = ["build", "drc_magic", "drc_klayout"]
-reason = { check = "template", contains = "no `A` label on li1" }
+fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = [
+  { check = "build", contains = "skeleton.sym:21: device MN (n, gate EN, between A and Y) has no place in the strips" },
+  { check = "build", contains = "skeleton.sym:22: device MP (p, gate EN_B, between Y and A) has no place in the strips" },
+  { check = "lvs", contains = "not run" },
+]
+total = 0.0
 
-# EN and EN_B swapped on the gates: never conducts while enabled. Every checked vector
-# must be reached from one that drives Y the other way, so a held charge cannot pass.
+# The skeleton with the one line `router negotiated` added: still no device placed.
+[[case]]
+name = "skeleton_negotiated"
+submission = "../../../labs/tg_1"
+made = "appended"
+append = "router negotiated"
+fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = { check = "build", contains = "device MN (n, gate EN, between A and Y) has no place in the strips" }
+total = 0.0
+
+# EN and EN_B swapped on the gates: the strips realize neither device of the lab, and the
+# build says where each would share a poly line with its partner.
 [[case]]
 name = "swapped_enable"
 submission = "swapped_enable"
+fails = ["build"]
+reason = [
+  { check = "build", contains = "tg_1.cdl:3: device MN (n, gate EN, between A and Y) has no place in the strips; the p strip on line 8 has gate EN in column 4: put it in column 4 of the n strip to share that poly" },
+  { check = "build", contains = "swapped_enable/tg_1.sym:7: the n device at column 2 (gate EN_B, between A and Y) is not in the device list" },
+]
+
+# The same swapped gates handed in as a GDS: never conducts while enabled. Every checked
+# vector must be reached from one that drives Y the other way, so a held charge cannot pass.
+[[case]]
+name = "swapped_enable_gds"
+submission = "swapped_enable"
+made = "built"
 fails = ["lvs", "sim"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "sim", contains = "A=1 EN=1 EN_B=0 (after A=0 EN=1 EN_B=0): Y =" }
 
-# The nfet 0.52 um wide instead of 0.42 um: the circuits match but a property differs.
+# The pfet MP's width against its range 0.48..0.96 um: 5 nm past either end fails, as a
+# source (the build) and as a GDS (LVS); exactly at either end passes both.
+[[case]]
+name = "pfet_below_range"
+submission = "pfet_below_range"
+fails = ["build"]
+reason = { check = "build", contains = "pfet_below_range/tg_1.sym:9: device MP (p, gate EN_B, between Y and A): total width 0.475 um is outside its range 0.48..0.96 um" }
+
+[[case]]
+name = "pfet_above_range"
+submission = "pfet_above_range"
+fails = ["build"]
+reason = { check = "build", contains = "pfet_above_range/tg_1.sym:9: device MP (p, gate EN_B, between Y and A): total width 0.965 um is outside its range 0.48..0.96 um" }
+
+[[case]]
+name = "pfet_at_low_end"
+submission = "pfet_at_low_end"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+
+[[case]]
+name = "pfet_at_high_end"
+submission = "pfet_at_high_end"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+
+[[case]]
+name = "pfet_below_range_gds"
+submission = "pfet_below_range"
+made = "built"
+fails = ["lvs"]
+passes = ["build", "template", "extract"]
+reason = { check = "lvs", contains = "device MP (p, gate EN_B, between Y and A): W is 0.475 um in the layout, 0.64 um in the reference, outside its range 0.48..0.96 um" }
+
+[[case]]
+name = "pfet_above_range_gds"
+submission = "pfet_above_range"
+made = "built"
+fails = ["lvs"]
+passes = ["build", "template", "extract"]
+reason = { check = "lvs", contains = "device MP (p, gate EN_B, between Y and A): W is 0.965 um in the layout, 0.64 um in the reference, outside its range 0.48..0.96 um" }
+
+[[case]]
+name = "pfet_at_low_end_gds"
+submission = "pfet_at_low_end"
+made = "built"
+passes = ["build", "template", "extract", "lvs"]
+reason = { check = "lvs", contains = "accepted: device MP (p, gate EN_B, between Y and A): W is 0.48 um in the layout, 0.64 um in the reference, inside its range 0.48..0.96 um" }
+
+[[case]]
+name = "pfet_at_high_end_gds"
+submission = "pfet_at_high_end"
+made = "built"
+passes = ["build", "template", "extract", "lvs"]
+reason = { check = "lvs", contains = "inside its range 0.48..0.96 um" }
+
+# The nfet 0.52 um wide instead of 0.42 um: a width inside its range 0.36..0.63 um is the
+# student's choice; LVS accepts it and says so.
 [[case]]
 name = "wide_nfet"
 submission = "wide_nfet"
-fails = ["lvs"]
-passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "sim"]
-reason = { check = "lvs", contains = "device MN (sky130_fd_pr__nfet_01v8): W is 0.52 in the layout, 0.42 in the reference" }
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
+reason = { check = "lvs", contains = "accepted: device MN (n, gate EN, between A and Y): W is 0.52 um in the layout, 0.42 um in the reference, inside its range 0.36..0.63 um" }
 
 # The licon of the pfet's A diffusion is gone: the pfet floats on that side. The devices
 # are wired differently, which LVS must say before any pin matching.

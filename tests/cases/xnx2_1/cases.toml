@@ -39,20 +39,33 @@ edits = [{ op = "remove", layer = [66, 44], box = [1.64, 0.34, 1.80, 0.50] }]
 fails = ["lvs", "sim"]
 passes = ["build", "template", "extract"]
 
-# The unfinished skeleton handed to students: devices, contacts, rails and pin labels,
-# no wiring.
+# The skeleton handed to students, as shipped: its strips are empty, so the build names
+# every device of the lab as missing and no later check runs; nothing scores.
 [[case]]
 name = "skeleton"
 submission = "../../../labs/xnx2_1"
-fails = ["lvs", "sim"]
-passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
-reason = { check = "lvs", contains = "Netlists do not match" }
+fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = { check = "build", contains = "skeleton.sym:21: device MNIA (n, gate A, between AN and VGND) has no place in the strips" }
+total = 0.0
 
-# Issue 11 item 3: the 12-site shared-tail variant (12 devices). No placement of its 21
-# columns routed (shared_tail_12/README.md); this one, the closest, must keep failing the
-# build until a router or placement change makes it route, and then be looked at again.
+# The skeleton with the one line `router negotiated` added: still no device placed.
+[[case]]
+name = "skeleton_negotiated"
+submission = "../../../labs/xnx2_1"
+made = "appended"
+append = "router negotiated"
+fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = { check = "build", contains = "device MNIA (n, gate A, between AN and VGND) has no place in the strips" }
+total = 0.0
+
+# Issue 11 item 3: the 12-site shared-tail variant (12 devices), another circuit than the
+# lab's 14 devices: the build names the lab's devices it lacks and its own the lab does
+# not list. (That it does not route is tests/integration/route_shared_tail.rs.)
 [[case]]
 name = "shared_tail_12"
 submission = "shared_tail_12"
 fails = ["build"]
-reason = { check = "build", contains = "still shares space after negotiating" }
+reason = [
+  { check = "build", contains = "xnx2_1.cdl:9: device MNX1 (n, gate B, between X and M1) has no place in the strips" },
+  { check = "build", contains = "shared_tail_12/xnx2_1.sym:13: the n device at column 4 (gate AN, between Q and VGND) is not in the device list" },
+]

@@ -1,5 +1,5 @@
 # tg_1 with the nfet drawn 0.52 um wide instead of the reference 0.42 um: the same circuit
-# with one property changed; LVS must name the device, the property and both values.
+# with one width changed inside its range 0.36..0.63 um, which LVS accepts and names.
 cell gatelabs__tg_1
 template unithd
 pins A:in Y:out EN:in EN_B:in

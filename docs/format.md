@@ -51,20 +51,21 @@ middle contact Y. A diffusion named `VGND` or `VPWR` is wired to its rail. The c
 many 0.46 um sites wide as its columns need (here 4 sites, 1.84 um); columns sit at half
 the gate pitch (0.24 um) from 0.28 um on.
 
-This cell and the two examples further down build, route, and pass `gatelabs signoff`
+This cell and the tristate-buffer and low-threshold examples further down build, route, and pass `gatelabs signoff`
 (Magic `drc(full)` and the kit's KLayout deck between taps and in an abutment array,
 netgen LVS against a hand-written netlist, the abutment screen against every kit cell).
 
 ## The symbolic source (`.sym`)
 
-Four statements, in any order:
+Five statements, in any order:
 
 | statement | arguments | meaning |
 |---|---|---|
 | `cell` | `gatelabs__<name>` | the layout and subcircuit name; required, once. Letters, digits and `_`, starting with a letter. |
 | `template` | `unithd` or `double` | the frame. Default `unithd`. |
 | `pins` | `<name>[:<direction>] ...` | signal pins; the line may repeat. |
-| `strip` | `<kind> w=<um> [l=<um>] [row=<k>] : <tokens>` | a run of devices sharing diffusion; at least one. |
+| `strip` | `<kind> w=<um> [l=<um>] [row=<k>] : <tokens>`, or `<kind> [row=<k>] :` (empty) | a run of devices sharing diffusion; at least one. |
+| `device` | `<name> <kind> g=<net> d=<net> s=<net> w=<min>..<max> l=<um>` | a device the strips must realize; optional, one line per device. |
 
 ### `template`
 
@@ -111,6 +112,11 @@ labelled on li1 where its net has a contact.
 
 A width that does not fit the row is refused with the row's limit (an nfet of the
 `unithd` frame reaches 0.65 um, as the kit's do).
+
+**Empty strips.** `strip <kind> [row=<k>] :` with nothing after the `:` (and no `w=` or
+`l=`) is a place for devices not written yet: a lab skeleton has one per kind and row. It
+draws nothing. A cell whose strips are all empty does not build (`every strip is empty`),
+and with a device list the build first names every device the strips lack.
 
 **Tokens.** After the `:` come an odd number of tokens: diffusion, gate, diffusion, ...,
 diffusion. Token *k* sits in column *k* of the cell (counted from 1 at the left edge), so
@@ -160,6 +166,72 @@ gets its own poly and contact below the row's gate contacts, the p gate its own 
 The two contacts need 0.54 um between the strips' contact limits, so a split column needs
 narrower devices than the library's 0.52 / 0.64 um (an n strip of 0.42 um with a p strip
 of 0.62 um fits); the error names the column and the room left.
+
+### `device`
+
+`device <name> <kind> g=<net> d=<net> s=<net> w=<min>..<max> l=<um>`
+
+A device list says which devices the strips must realize; the strips decide where each
+sits. Each line is one device as LVS sees it: its fingers merged into one device whose
+width is the total over the fingers.
+
+| part | meaning |
+|---|---|
+| `<name>` | the device's name in messages (in a lab, netgen's: the netlist instance of the first finger without its `X`, `MN` for `XMN`) |
+| `<kind>` | `n`, `p` or `n.lvt`, as the strip kind |
+| `g=` | the gate net |
+| `d=`, `s=` | the two diffusion nets; the strips may place them either way round |
+| `w=<min>..<max>` | the allowed total width in um, both ends included; any number of fingers |
+| `l=` | the gate length in um |
+
+When a source has `device` lines, the builder checks the strips against them before
+anything is drawn: the devices of the strips of one kind and gate between the same two
+nets add up to one device, and each listed device must be there, at its length, with its
+total width in range; each device of the strips must be listed. Every problem is reported
+at once, one sentence each with its file and line:
+
+- a listed device with no place in the strips, at its `device` line; where a device of
+  the other polarity on the same gate net sits in a column whose own strip has no gate,
+  the sentence adds `put it in column <k> of the <kind> strip to share that poly`;
+- a device of the strips the list lacks, at its strip's line, with its column;
+- a total width outside the range (value and range), or a length other than `l=`, at
+  the strip's line.
+
+The grader checks a lab submission against the lab's own list (lab.toml's netlist with
+the widths its `[sizing]` allows: 0.75 to 1.5 times the reference's, rounded inward to the
+grid, never below the kit's minimum width of the model), whatever the submission's own
+`device` lines say; a lab skeleton carries that list. LVS then accepts a width that
+differs from the reference's inside the range and fails one outside it, naming the device,
+the value and the range; the finger count is the student's choice.
+
+## A device list: the NAND again, checked
+
+The first example with its device list. The pfet gated by B is listed from Y to VPWR and
+drawn from VPWR to Y: either way round is the same device.
+
+```sym
+cell gatelabs__doc_nand2_listed
+template unithd
+pins A:in B:in Y:out
+device MNA n g=A d=Y s=M w=0.49..0.975 l=0.15
+device MNB n g=B d=M s=VGND w=0.49..0.975 l=0.15
+device MPA p g=A d=VPWR s=Y w=0.36..0.63 l=0.15
+device MPB p g=B d=Y s=VPWR w=0.36..0.63 l=0.15
+strip n w=0.65 : Y A ~M B VGND
+strip p w=0.42 : VPWR A Y B VPWR
+```
+
+```route
+router negotiated
+order Y
+```
+
+With the p strip left empty (`strip p :`), the build stops with
+
+```text
+doc_nand2_listed.sym:6: device MPA (p, gate A, between VPWR and Y) has no place in the strips; the n strip on line 8 has gate A in column 2: put it in column 2 of the p strip to share that poly (and 1 more problems with the device list, below)
+doc_nand2_listed.sym:7: device MPB (p, gate B, between Y and VPWR) has no place in the strips; the n strip on line 8 has gate B in column 4: put it in column 4 of the p strip to share that poly
+```
 
 ## A second example: tristate buffer (fingers, breaks, a split column, a width of its own)
 
