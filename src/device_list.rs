@@ -28,6 +28,9 @@ pub struct ListedDevice {
     pub w_max: i64,
     /// Gate length, nm.
     pub l: i64,
+    /// The reference's total width, nm, when the list comes from a netlist (LVS reads
+    /// netgen's per-finger values against it).
+    pub reference_w: Option<i64>,
     /// Where the device is listed, for messages.
     pub file: PathBuf,
     pub line: usize,

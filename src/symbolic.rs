@@ -497,6 +497,7 @@ fn parse_device(content: &str, file: &Path, line: usize) -> Result<ListedDevice,
         w_min,
         w_max,
         l: um(value("l")?, "a length")?,
+        reference_w: None,
         file: file.to_path_buf(),
         line,
     })

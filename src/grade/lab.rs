@@ -210,7 +210,7 @@ impl Lab {
             .into_iter()
             .map(|d| {
                 let (w_min, w_max) = self.sizing.range(d.device, d.w);
-                ListedDevice { name: d.name, device: d.device, gate: d.gate, drain: d.drain, source: d.source, w_min, w_max, l: d.l, file: file.clone(), line: d.line }
+                ListedDevice { name: d.name, device: d.device, gate: d.gate, drain: d.drain, source: d.source, w_min, w_max, l: d.l, reference_w: Some(d.w), file: file.clone(), line: d.line }
             })
             .collect())
     }

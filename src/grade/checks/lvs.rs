@@ -9,15 +9,19 @@
 //! range and fails naming the device, the value and the range otherwise; nf and m (the
 //! finger count) are the student's choice. What netgen 1.5.321 was seen to report, on
 //! hand-written netlists and on Magic's extraction of the lab cells: it merges parallel
-//! devices on both sides before comparing ("Merged 2 parallel devices"), so two fingers
-//! of 0.4 um face a reference of one 0.64 um device as `w circuit1: 0.8 circuit2: 0.64`;
-//! it lists every matched pair whose properties differ (four pairs, four blocks), each
-//! as `<model>:<layout instance> vs. <model>:<reference instance>:` followed by one line
-//! per property; a merged reference device is named after its first finger (`MN1` for
-//! `XMN1` and `XMN2`), as the lab's device list names it. Magic writes no nf or m, so
-//! those lines come only with a hand-made netlist.
+//! devices on both sides before comparing ("Merged 2 parallel devices") and compares
+//! total widths (two fingers of 0.4 um against one 0.64 um device: `w circuit1: 0.8
+//! circuit2: 0.64`; 3 x 0.42 against 2 x 0.65: 1.26 and 1.3; 0.42 + 0.5 against 2 x 0.65:
+//! 0.92 and 1.3), except where both sides have the same number of equal fingers: then one
+//! finger's W (2 x 0.42 against 2 x 0.65: 0.42 and 0.65; lsup_1's weak_pulldown case), so
+//! [`totals`] scales both back. It lists every matched pair whose properties differ (four
+//! pairs, four blocks), each as `<model>:<layout instance> vs. <model>:<reference
+//! instance>:` followed by one line per property; a merged reference device is named after
+//! its first finger (`MN1` for `XMN1` and `XMN2`), as the lab's device list names it. No nf
+//! or m line came in these runs (Magic writes neither).
 use super::{Check, Context, Outcome, Problem};
 use crate::device_list::ListedDevice;
+use crate::route::um;
 use crate::signoff::lvs::PropertyMismatch;
 use crate::signoff::{self, LvsReport};
 use crate::tool::ToolError;
@@ -78,19 +82,34 @@ fn judge(p: &PropertyMismatch, devices: &[ListedDevice]) -> Judged {
             let Some(d) = devices.iter().find(|d| d.name == name) else {
                 return Judged::Failed(format!("{}; the lab lists no device {name} with a width range", p.describe()));
             };
-            let Some(w) = p.layout.parse::<f64>().ok().map(|um| (um * 1000.0).round() as i64) else {
+            let Some((layout, reference, fingers)) = totals(p, d) else {
                 return Judged::Failed(p.describe());
             };
-            let said = format!("device {}: W is {} um in the layout, {} um in the reference", d.describe(), p.layout, p.reference);
-            if (d.w_min..=d.w_max).contains(&w) {
-                Judged::Accepted(format!("{said}, inside its range {}", d.range()))
+            let per_finger = if fingers > 1 { format!(" ({fingers} fingers of {} um)", p.layout) } else { String::new() };
+            let said = format!("device {}: total W {} um in the layout{per_finger}, {} um in the reference,", d.describe(), um(layout), um(reference));
+            if (d.w_min..=d.w_max).contains(&layout) {
+                Judged::Accepted(format!("{said} inside its range {}", d.range()))
             } else {
-                Judged::Failed(format!("{said}, outside its range {}", d.range()))
+                Judged::Failed(format!("{said} outside its range {}", d.range()))
             }
         }
         "nf" | "m" => Judged::Accepted(format!("{}: the finger count is the student's choice", p.describe())),
         _ => Judged::Failed(p.describe()),
     }
+}
+
+/// The total widths (nm) behind netgen's W values, and the finger count they were given
+/// for. netgen compares totals, except where both sides merged the same number of equal
+/// fingers: then it compares one finger's W (the reference's 2 x 0.65 um against 2 x 0.42
+/// um reads `w circuit1: 0.42 circuit2: 0.65`). A reference value below the reference's
+/// total says which: the ratio is the finger count of both sides. None when the values
+/// cannot be read or the ratio is no whole number.
+fn totals(p: &PropertyMismatch, d: &ListedDevice) -> Option<(i64, i64, i64)> {
+    let nm = |v: &str| v.parse::<f64>().ok().map(|um| (um * 1000.0).round() as i64).filter(|&nm| nm > 0);
+    let (layout, reference) = (nm(&p.layout)?, nm(&p.reference)?);
+    let total = d.reference_w.unwrap_or(reference);
+    let fingers = total / reference;
+    (total % reference == 0).then_some((layout * fingers, total, fingers))
 }
 
 /// The circuits match uniquely with their pins, and every property difference is accepted.
@@ -171,8 +190,25 @@ mod tests {
         for outside in ["0.475", "0.965"] {
             assert_eq!(
                 judge(&w_of_mp(outside), &lab.devices),
-                Judged::Failed(format!("device MP (p, gate EN_B, between Y and A): W is {outside} um in the layout, 0.64 um in the reference, outside its range 0.48..0.96 um"))
+                Judged::Failed(format!("device MP (p, gate EN_B, between Y and A): total W {outside} um in the layout, 0.64 um in the reference, outside its range 0.48..0.96 um"))
             );
+        }
+        // Both sides two equal fingers: netgen gives one finger's W; the totals are judged.
+        let shifter = Lab::load(&default_labs_dir(), "lsup_1").unwrap();
+        let per_finger = |layout: &str| PropertyMismatch {
+            layout_device: "sky130_fd_pr__nfet_01v8:6".into(),
+            reference_device: "sky130_fd_pr__nfet_01v8:MNQ1".into(),
+            property: "w".into(),
+            layout: layout.into(),
+            reference: "0.65".into(),
+        };
+        assert_eq!(
+            judge(&per_finger("0.42"), &shifter.devices),
+            Judged::Failed("device MNQ1 (n, gate AB, between Q and VGND): total W 0.84 um in the layout (2 fingers of 0.42 um), 1.30 um in the reference, outside its range 0.975..1.95 um".into())
+        );
+        // The nearest totals two equal fingers reach on either side of each end.
+        for (finger, inside) in [("0.485", false), ("0.49", true), ("0.975", true), ("0.98", false)] {
+            assert_eq!(matches!(judge(&per_finger(finger), &shifter.devices), Judged::Accepted(_)), inside, "2 x {finger} um");
         }
         let unknown = PropertyMismatch { reference_device: "sky130_fd_pr__pfet_01v8_hvt:MQ".into(), ..w_of_mp("0.64") };
         assert!(matches!(judge(&unknown, &lab.devices), Judged::Failed(why) if why.contains("lists no device MQ")));

@@ -40,7 +40,7 @@ fails = ["lvs", "contention"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "sim"]
 reason = [
   { check = "contention", contains = "ss  -40 C VDDL 1.0 V" },
-  { check = "lvs", contains = "W is 0.84 um in the layout, 1.3 um in the reference, outside its range 0.975..1.95 um" },
+  { check = "lvs", contains = "device MNQ1 (n, gate AB, between Q and VGND): total W 0.84 um in the layout (2 fingers of 0.42 um), 1.30 um in the reference, outside its range 0.975..1.95 um" },
 ]
 
 # The skeleton handed to students, as shipped: its strips are empty, so the build names

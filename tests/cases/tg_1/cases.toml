@@ -175,7 +175,7 @@ submission = "pfet_below_range"
 made = "built"
 fails = ["lvs"]
 passes = ["build", "template", "extract"]
-reason = { check = "lvs", contains = "device MP (p, gate EN_B, between Y and A): W is 0.475 um in the layout, 0.64 um in the reference, outside its range 0.48..0.96 um" }
+reason = { check = "lvs", contains = "device MP (p, gate EN_B, between Y and A): total W 0.475 um in the layout, 0.64 um in the reference, outside its range 0.48..0.96 um" }
 
 [[case]]
 name = "pfet_above_range_gds"
@@ -183,14 +183,14 @@ submission = "pfet_above_range"
 made = "built"
 fails = ["lvs"]
 passes = ["build", "template", "extract"]
-reason = { check = "lvs", contains = "device MP (p, gate EN_B, between Y and A): W is 0.965 um in the layout, 0.64 um in the reference, outside its range 0.48..0.96 um" }
+reason = { check = "lvs", contains = "device MP (p, gate EN_B, between Y and A): total W 0.965 um in the layout, 0.64 um in the reference, outside its range 0.48..0.96 um" }
 
 [[case]]
 name = "pfet_at_low_end_gds"
 submission = "pfet_at_low_end"
 made = "built"
 passes = ["build", "template", "extract", "lvs"]
-reason = { check = "lvs", contains = "accepted: device MP (p, gate EN_B, between Y and A): W is 0.48 um in the layout, 0.64 um in the reference, inside its range 0.48..0.96 um" }
+reason = { check = "lvs", contains = "accepted: device MP (p, gate EN_B, between Y and A): total W 0.48 um in the layout, 0.64 um in the reference, inside its range 0.48..0.96 um" }
 
 [[case]]
 name = "pfet_at_high_end_gds"
@@ -205,7 +205,7 @@ reason = { check = "lvs", contains = "inside its range 0.48..0.96 um" }
 name = "wide_nfet"
 submission = "wide_nfet"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim"]
-reason = { check = "lvs", contains = "accepted: device MN (n, gate EN, between A and Y): W is 0.52 um in the layout, 0.42 um in the reference, inside its range 0.36..0.63 um" }
+reason = { check = "lvs", contains = "accepted: device MN (n, gate EN, between A and Y): total W 0.52 um in the layout, 0.42 um in the reference, inside its range 0.36..0.63 um" }
 
 # The licon of the pfet's A diffusion is gone: the pfet floats on that side. The devices
 # are wired differently, which LVS must say before any pin matching.

@@ -315,7 +315,7 @@ sorted by name, then shuffled by a fixed seed for that restart), which does not 
 `order`: every script order that gets that far routes the same way. `order` only decides
 which net is routed first within a round of the first two negotiations: it can change the
 wiring, but not whether a lab cell routes (docs/bench/routers.md: every order of every lab
-skeleton of up to 8 nets routes, and all 5000 sampled orders of each full adder). `maze` (Lee/A*) routes the nets
+reference placement of up to 8 nets routes, and all 5000 sampled orders of each full adder). `maze` (Lee/A*) routes the nets
 one after another in `order`; a net blocked by earlier wires rips them up a few times, so
 the order decides whether the cell routes. `track` puts each net on one horizontal track
 with vertical drops. The independent legality checker verifies every router's result

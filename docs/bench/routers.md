@@ -56,7 +56,9 @@ leaves a pin unreachable and the cell is routed again with landings reserved.
 ## Every net order of the lab skeletons
 
 `cargo bench --bench route_orders` (source: `benches/route_orders.rs`; `ROUTE_ORDERS_LABS=a,b` limits it to some labs, and it prints each router's slowest order). For each lab's
-skeleton placement (`labs/<lab>/skeleton.sym`, every later lab included automatically) it
+skeleton placement (then `labs/<lab>/skeleton.sym`; since issue 23 the skeletons leave the
+placement to the student and the bench reads the same placements from the reference
+`cells/<lab>/<lab>.sym`, every later lab included automatically) it
 routes the net orders the way a student's script would (`router <r>` and `order <all nets>`
 at default costs) through the whole script flow: routing, pin-landing retries, and the
 independent legality checker (`route::check`), which every result must pass before it
