@@ -11,6 +11,7 @@
 //!
 //! A tool that cannot be run to its end ([`ToolError`]) is an infrastructure error: grading
 //! stops with it and gives no grade, since it says nothing about any submission.
+pub mod cdl;
 pub mod checks;
 pub mod expect;
 pub mod flat_gds;
@@ -18,6 +19,7 @@ pub mod lab;
 pub mod quality;
 pub mod report;
 pub mod sim;
+pub mod skeleton;
 pub mod submission;
 
 use anyhow::{bail, Context as _, Result};

@@ -515,6 +515,8 @@ mod tests {
             down_shifter: false,
             high_inputs: Vec::new(),
             static_current_limit_na: None,
+            sizing: Default::default(),
+            devices: Vec::new(),
         }
     }
 

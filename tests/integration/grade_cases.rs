@@ -77,6 +77,11 @@ fn problems(case: &support::Case, grade: &Grade) -> Vec<String> {
             problems.push(format!("quality `{}` should say `{text}`, says: {}", s.name, s.reason));
         }
     }
+    if let Some(total) = case.total {
+        if (grade.total() - total).abs() > 1e-9 {
+            problems.push(format!("the total should be {total}, is {}", grade.total()));
+        }
+    }
     for r in &case.reason {
         let text = grade.check(&r.check).map(|c| format!("{}\n{}", c.outcome.reason, c.outcome.details.join("\n")));
         if !text.as_deref().unwrap_or("").contains(&r.contains) {
