@@ -13,7 +13,7 @@ fn doc() -> String {
 }
 
 /// The fenced blocks of `text` marked `sym` or `route`, in order: (marker, body).
-fn blocks(text: &str) -> Vec<(String, String)> {
+pub(crate) fn blocks(text: &str) -> Vec<(String, String)> {
     let mut found = Vec::new();
     let mut open: Option<(String, String)> = None;
     for line in text.lines() {
@@ -32,7 +32,7 @@ fn blocks(text: &str) -> Vec<(String, String)> {
 }
 
 /// The worked examples of `text`: each `sym` block with the `route` block after it.
-fn examples(text: &str) -> Vec<(String, String)> {
+pub(crate) fn examples(text: &str) -> Vec<(String, String)> {
     let blocks = blocks(text);
     let mut pairs = Vec::new();
     let mut iter = blocks.into_iter();
@@ -95,7 +95,7 @@ fn a_damaged_example_fails_to_build() {
 }
 
 /// The lines of the first `text` block after `heading_text` in `text`.
-fn text_block_after(text: &str, heading_text: &str) -> Vec<String> {
+pub(crate) fn text_block_after(text: &str, heading_text: &str) -> Vec<String> {
     let after = &text[text.find(heading_text).expect("the doc has the passage")..];
     let body = &after[after.find("```text\n").expect("a text block follows") + 8..];
     body[..body.find("```").unwrap()].lines().map(String::from).collect()

@@ -13,6 +13,7 @@ mod charz_support;
 mod charz_units;
 mod ci_scope;
 mod docs_format;
+mod docs_labs;
 mod docs_unmet;
 mod foundation;
 mod grade_bad_input;

@@ -95,3 +95,12 @@ kit_cell = "sky130_fd_sc_hd__mux2i_1"
 fails = ["lvs"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = { check = "lvs", contains = "the device graphs differ: sky130_fd_pr__nfet_01v8 " }
+
+# The worked example of docs/labs_worked.md (tests/integration/docs_labs.rs checks the
+# page shows this source): the inverters first, each run read from its SB end, then the
+# pass gates (n from A1, p from A0), with `router negotiated` alone; 8 sites.
+[[case]]
+name = "worked"
+submission = "worked"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+total = 8.0

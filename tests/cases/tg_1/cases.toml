@@ -246,3 +246,13 @@ name = "route_error_um"
 submission = "route_error_um"
 fails = ["build"]
 reason = { check = "build", contains = "net A: terminals li1 (0.28 0.34) and li1 (1.24 2.38) separated; blocked by" }
+
+# The worked example of docs/labs_worked.md (tests/integration/docs_labs.rs checks the
+# page shows this source): both devices in one split column, n 0.42 um and p 0.62 um, with
+# `router negotiated` alone; 3 sites, one fewer than the reference.
+[[case]]
+name = "worked_split"
+submission = "worked_split"
+passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
+reason = { check = "lvs", contains = "accepted: device MP (p, gate EN_B, between Y and A): W is 0.62 um in the layout, 0.64 um in the reference, inside its range 0.48..0.96 um" }
+total = 8.0

@@ -88,7 +88,10 @@ rise already at 4 bits (`docs/m2_chains.md`). One kit buffer after bit 3 restore
 
 Five labs, each a reference cell in `cells/<lab>/` and a student skeleton plus lab sheet in
 `labs/<lab>/`: `tg_1` (transmission gate), `mux2i_1` (TG 2:1 mux, inverted output),
-`xnx2_1` (DCVSL XOR/XNOR), `cplsum_1` (CPL-style sum), `tgmaj_1` (TG carry).
+`xnx2_1` (DCVSL XOR/XNOR), `cplsum_1` (CPL-style sum), `tgmaj_1` (TG carry). What every lab
+asks of the student (the device list, the strips, the router script), how each check and
+the quality score are computed: `docs/labs.md`; tg_1 and mux2i_1 worked from device list
+to graded cell: `docs/labs_worked.md`.
 
     cargo build --release
     ./target/release/gatelabs grade --lab mux2i_1 student_dir/      # one submission

@@ -6,59 +6,56 @@ wide, VGND and VPWR met1 rails 0.48 um wide):
     SUM  = A xor B xor CIN
     COUT = A.B + CIN.(A + B)
 
-The 28-transistor complementary mirror adder. The carry stage makes CN = !COUT: its
-pull-down is A.B in series, beside CIN in series with A || B; its pull-up is the same
-network mirrored to VPWR (not the dual), which works because the majority function is
-self-dual. The sum stage makes SN = !SUM: pull-down A.B.CIN in series, beside CN in series
-with A || B || CIN, mirrored likewise. Inverters drive SUM = !SN and COUT = !CN. Every
-output is static and full swing. This lab is fa28_1 at twice the output drive: each
-output inverter is two fingers of n 0.52 / p 0.64 um sharing the output contact. The carry node CN feeds the sum stage: cut it and SUM
-is wrong whenever the carry matters.
+## The circuit
 
-## What to do
+The 28-transistor complementary mirror adder of lab fa28_1 (read its sheet,
+`labs/fa28_1/README.md`, first): the carry stage makes CN = !COUT with a pull-down
+A.B + CIN.(A || B) and the same network mirrored to VPWR; the sum stage makes SN = !SUM
+with A.B.CIN + CN.(A || B || CIN), mirrored likewise; inverters drive SUM = !SN and
+COUT = !CN. Every output is static and full swing. This lab is fa28_1 at twice the output
+drive: the output inverters' devices have twice fa28_1's widths, so their ranges start
+above what one finger holds. The carry node CN feeds the sum stage: cut it and SUM is
+wrong whenever the carry matters.
 
-Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
-examples: [docs/format.md](../../docs/format.md)):
+What every lab shares (the task, how to find a placement, how each check and the quality
+score are computed) is in [docs/labs.md](../../docs/labs.md); the grammar of the `.sym`
+and `.route` files is in [docs/format.md](../../docs/format.md).
 
-- `skeleton.sym`: the reference's devices placed in one n and one p diffusion run (n
-  w=0.52, p w=0.64, L=0.15): n: the SUM inverter's two fingers around SUM, the COUT
-  inverter's two fingers around COUT, then the networks of fa28_1; p the same, gate for
-  gate. With both inverters in two fingers the odd-degree nodes pair up and one diffusion
-  run remains possible: 33 columns, 18 sites, the kit's fa_2 width.
-- `skeleton.route`: no `router` line, so nothing is wired: it builds, with contacts, rails
-  and pin labels, and fails LVS.
+## Pins
 
-Write the router script: `router negotiated` (nets negotiate shared space, so any `order` routes on the skeleton; a negotiation that does not settle in your order restarts in orders of the router's own), an `order`, and `cost` lines where the
-router needs help. A, B and CIN each drive several gate columns and CN crosses from the
-carry stage into the sum stage, all through the middle of the cell, where the gate
-contacts leave little room; the reference's order and cost line are in
-`cells/fa28_2/fa28_2.route` once you have tried your own. Save the two files as `fa28_2.sym` and `fa28_2.route` in one folder and look
-at the result with `gatelabs build <folder>`. A `.mag` or `.gds` is accepted too (pins on
-li1, VPWR/VGND on met1, implants across the full cell width).
+| pin | direction |
+|---|---|
+| A, B, CIN | input |
+| SUM, COUT | output |
 
-## Running the grader
+## What you decide
 
+`skeleton.sym` lists the 28 devices with their width ranges and leaves the strips empty.
+Hints that leave the placement to you:
+
+- The output inverters' nfets (0.78 um and up) need two fingers at least, since an n
+  finger reaches 0.65 um. Count the odd nodes of the n and p graphs again with those
+  fingers drawn: the extra edges decide whether one diffusion run per strip is possible.
+  The reference is 18 sites wide, as wide as the kit's fa_2.
+- The networks are those of fa28_1: the p graph mirrors the n graph gate for gate.
+- A, B and CIN each gate several columns and CN crosses from the carry stage into the
+  sum stage, all through the band of gate contacts, where little room is left: route the
+  nets that cross first, and try `cost` lines (docs/format.md) where the router needs
+  help.
+
+## Checks particular to this lab
+
+`sim` checks SUM and COUT on all eight input vectors; `contention` has nothing to check
+and passes. A gate not joined to its net shows in LVS as an extra net.
+
+## Grading
+
+    gatelabs build my_fa28_2/
     gatelabs grade --lab fa28_2 my_fa28_2/             # a folder with fa28_2.sym + fa28_2.route
     gatelabs grade --lab fa28_2 gatelabs__fa28_2.mag   # or a .mag, or a .gds
     gatelabs grade --lab fa28_2 my_fa28_2/ --json      # machine-readable
-    gatelabs grade --lab fa28_2 submissions/            # a whole class: gradebook.csv beside it
+    gatelabs grade --lab fa28_2 submissions/           # a whole class: gradebook.csv beside it
 
 The exit status is 0 only when every check passes. Reports (`report.txt`, `report.json`),
 scratch files and DRC pictures land in `build/grade/fa28_2/<submission>/` (`--out` moves
 them).
-
-## The checks
-
-Each check scores 0 to 1 and says why; 1 passes. A check that needs an earlier one
-(everything needs `build`; `lvs` and `sim` need `extract`) scores 0 with "not run" when
-that one produced nothing.
-
-| check | what it means |
-|---|---|
-| build | The submission becomes a GDS whose cell is `gatelabs__fa28_2`: the symbolic source builds and routes (parse errors give file:line), or Magic reads the .mag, or the .gds reads. |
-| template | The unithd frame: areaid.standardc at (0, 0), 2.72 um high, whole sites wide, both met1 rails, VPWR/VGND on met1, the pins A, B, CIN, SUM, COUT labelled on li1 and no other li1 labels. |
-| drc_magic | Magic DRC (`drc(full)`) with the cell between two kit tap cells and in a two-row abutment array; names the rules, counts, first places, and draws a PNG when it fails. |
-| drc_klayout | The same placements through the kit's KLayout deck (FEOL, BEOL, off-grid). |
-| extract | Magic extracts devices, C, and R+C; fails when a pin of the reference netlist is missing. |
-| lvs | netgen against `cells/fa28_2/fa28_2.cdl`: every device, net and pin must match; a gate not joined to its net shows as an extra net. A failure lists the nets, devices and pins that differ. |
-| sim | The R+C netlist in ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V over every legal input vector, 50 ps edges, 5 fF on each output, 2 ns per vector; SUM and COUT compared with `cells/fa28_2/fa28_2.v` under iverilog at full swing (a 0 at most 10 % of VDD, a 1 at least 90 %). Scored as the share of right output levels. |

@@ -1,67 +1,65 @@
 # Lab tg_1: a transmission gate
 
-Draw `gatelabs__tg_1`, a transmission gate in the sky130 `unithd` frame (2.72 um high,
-a whole number of 0.46 um sites wide, VGND and VPWR met1 rails 0.48 um wide on the
-bottom and top edges):
+Draw `gatelabs__tg_1` in the sky130 `unithd` frame (2.72 um high, a whole number of
+0.46 um sites wide, VGND and VPWR met1 rails 0.48 um wide on the bottom and top edges):
 
     Y = A    while EN = 1 and EN_B = 0
     Y floats while EN = 0 and EN_B = 1
 
-An nfet gated by EN and a pfet gated by EN_B sit side by side between A and Y. EN_B is
-always driven as the complement of EN; the other two input states are never used. Both
-devices conduct, so Y must reach full swing: at most 10 % of VDD for a 0 and at least
-90 % for a 1, at tt 27 C 1.80 V and at ss 125 C 1.60 V.
+## The circuit
 
-## What to do
+Two devices in parallel between A and Y: an nfet gated by EN, which passes a 0 well, and
+a pfet gated by EN_B, which passes a 1 well. Together they pass both levels, so Y must
+reach full swing. EN_B is always driven as the complement of EN; the other two input
+states are never used.
 
-Start from the skeleton in this folder (the `.sym` and `.route` grammar, with worked
-examples: [docs/format.md](../../docs/format.md)):
+What every lab shares (the task, how to find a placement, how each check and the quality
+score are computed) is in [docs/labs.md](../../docs/labs.md); the grammar of the `.sym`
+and `.route` files is in [docs/format.md](../../docs/format.md). This lab is worked
+through from its device list to the graded cell in
+[docs/labs_worked.md](../../docs/labs_worked.md): that page holds this lab's answer, so
+try it first.
 
-- `skeleton.sym`: both devices placed on their gate columns (nfet w=0.42, pfet w=0.64,
-  L=0.15), diffusion nets still placeholders (`n1 n2`, `p1 p2`), only EN and EN_B pins.
-- `skeleton.route`: the negotiated router at default costs.
+## Pins
 
-Name the diffusion nets so the two devices connect A to Y, add `A:in` and `Y:out` to the
-`pins` line, and write the router script (`order`, and `cost`, `block` or `fixed` lines
-where the router needs help). Save them as `tg_1.sym` and `tg_1.route` in one folder.
-Build and look at it with `gatelabs build <folder>` (writes GDS, LEF and .mag).
+| pin | direction | role |
+|---|---|---|
+| A | input | the signal passed |
+| EN | input | turns the nfet on |
+| EN_B | input | turns the pfet on; always the complement of EN |
+| Y | output | the passed signal |
 
-You may instead draw the cell in Magic and hand in `gatelabs__tg_1.mag`, or hand in a
-`gatelabs__tg_1.gds` from any editor. Pins are labels on li1 (A, Y, EN, EN_B) and met1
-(VPWR, VGND). If you draw in Magic, keep the nsdm/psdm/hvtp implants across the full
-cell width (as the skeleton's build does): Magic otherwise draws them tight around each
-diffusion, and the KLayout deck then flags nsdm.1/psdm.1/hvtp.2 next to the kit's tap
-cells.
+VPWR and VGND are the rails; the wells are VPB and VNB.
 
-## Running the grader
+## What you decide
 
+`skeleton.sym` lists the two devices (`device MN ...`, `device MP ...`) with the width
+range each may take, and leaves the strips empty. Each device is a strip of one device;
+what is left to decide is where their gate columns go, and how wide they are.
+
+- The two gates carry different nets, EN and EN_B, so the nfet and the pfet cannot share a
+  plain poly column. Each may have a column of its own, or the two may share a split
+  column (`/EN` and `/EN_B`), which needs narrower devices (docs/labs.md, "Split
+  columns").
+- A and Y each connect the two devices: the fewer wires they need, the shorter and less
+  loaded they are.
+- The width score compares your cell with the reference's width in sites; a narrower cell
+  than the reference is possible.
+
+## Checks particular to this lab
+
+- `sim` applies only the legal vectors (EN_B = !EN) and checks Y only while EN = 1; while
+  EN = 0 the model leaves Y floating and no level is checked there.
+- `contention` has nothing to check (not a level shifter) and passes.
+
+## Grading
+
+    gatelabs build my_tg_1/                        # GDS, LEF and .mag in build/cells/my_tg_1/
     gatelabs grade --lab tg_1 my_tg_1/             # a folder with tg_1.sym + tg_1.route
     gatelabs grade --lab tg_1 gatelabs__tg_1.mag   # or a .mag, or a .gds
     gatelabs grade --lab tg_1 my_tg_1/ --json      # machine-readable
+    gatelabs grade --lab tg_1 submissions/         # a whole class: gradebook.csv beside it
 
-Course staff grade a whole class at once: a folder with one subfolder (or one .gds/.mag
-file) per student, graded in parallel, with a gradebook of scores per check:
-
-    gatelabs grade --lab tg_1 submissions/         # writes submissions/../gradebook.csv
-    gatelabs grade --lab tg_1 submissions/ --csv tg_1.csv
-
-The exit status is 0 only when every check passes. Scratch files, the reports
-(`report.txt`, `report.json`) and DRC pictures land in `build/grade/tg_1/<submission>/`
-(`--out` moves them).
-
-## The checks
-
-Each check scores 0 to 1 and says why; 1 passes.
-
-| check | what it means |
-|---|---|
-| build | The submission becomes a GDS whose cell is `gatelabs__tg_1`: the symbolic source builds and routes (parse errors give file:line), or Magic reads the .mag (whatever its file name; subcells from the same folder), or the .gds reads. Empty files, files over 20 MB (64 kB for .sym/.route) and a wrong cell name fail here. |
-| template | The frame: areaid.standardc with its corner at (0, 0), 2.72 um high, a whole number of sites wide, both met1 rails across the full width, VPWR/VGND labels on met1, every signal pin labelled on li1 over li1 and no other li1 labels, and no shape outside the frame (past the rails and the well and implant bands). Scored as the share of these items that hold. |
-| drc_magic | Magic DRC in `drc(full)` style, with the cell between two kit tap cells and in a two-row abutment array (flipped, mirrored, side by side). Lists rule names, counts and where the first violations are; a failing check also writes a PNG of the cell with the violations framed in red. |
-| drc_klayout | The same two placements through the kit's KLayout deck (`sky130A_mr.drc`, FEOL, BEOL and off-grid rules). |
-| extract | Magic extracts the cell: devices only, with capacitance, and with resistance and capacitance. Fails when the extracted cell lacks a pin of the reference netlist. |
-| lvs | netgen compares the extracted devices with the reference netlist `cells/tg_1/tg_1.cdl`. A failure says first what differs in the circuit (device counts by model, then the nets of devices wired differently, then a device property: W, L, nf, layout value vs reference), then the pins; it lists everything that differs. |
-| sim | The extracted netlist with R and C is simulated in ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V over every legal input vector (EN_B = !EN), ordered so that each checked output level is reached from a vector driving that output the other way (a charge held on the load cannot pass), inputs with 50 ps edges, 5 fF on Y, each vector held 2 ns. Y is compared with the Verilog model `cells/tg_1/tg_1.v` run under iverilog; vectors where the model leaves Y at `z` (EN = 0) are not checked. Scored as the share of output levels that are right. |
-
-A check that needs an earlier one (everything needs `build`; `lvs` and `sim` need
-`extract`) scores 0 with "not run" when that one produced nothing.
+The exit status is 0 only when every check passes. Reports (`report.txt`, `report.json`),
+scratch files and DRC pictures land in `build/grade/tg_1/<submission>/` (`--out` moves
+them).
