@@ -6,7 +6,7 @@ CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
 LABS := $(sort $(patsubst labs/%/,%,$(dir $(wildcard labs/*/lab.toml))))
 GATELABS := target/release/gatelabs
 
-.PHONY: all install cells libs check test temps bench measure block adders chains domains blocks-refresh quality
+.PHONY: all install cells libs check test temps bench measure block adders chains domains blocks-refresh quality skeletons
 all: install cells check
 
 install:
@@ -36,6 +36,11 @@ quality: $(GATELABS)
 	@for lab in $(LABS); do \
 		$(GATELABS) grade --lab $$lab cells/$$lab --out build/quality --write-figures labs/$$lab/quality.toml > /dev/null || exit 1; \
 	done
+
+# Each lab's skeleton.sym and skeleton.route, written from its lab.toml and reference netlist
+# (a test regenerates them into build/ and compares with these).
+skeletons: $(GATELABS)
+	@for lab in $(notdir $(wildcard labs/*)); do $(GATELABS) skeleton --lab $$lab > /dev/null || exit 1; done
 
 # Each cell's Liberty files at all nine corners, into its own folder; `make temps CELLS=tg_1`
 # rewrites only tg_1's files.

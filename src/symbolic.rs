@@ -560,6 +560,17 @@ mod tests {
     }
 
     #[test]
+    fn each_kind_is_refused_one_grid_step_under_its_models_narrowest_bin() {
+        for (kind, min) in [("n", "0.36"), ("p", "0.36"), ("n.lvt", "0.42")] {
+            let at = format!("cell gatelabs__x\nstrip {kind} w={min} : A B Y\n");
+            assert!(parse(&at, Path::new("ok.sym")).is_ok(), "{kind} at {min}");
+            let under = format!("{:.3}", min.parse::<f64>().unwrap() - 0.005);
+            let e = error_of(&format!("cell gatelabs__x\nstrip {kind} w={under} : A B Y\n"));
+            assert!(e.message.contains(&format!("below the library minimum {min}")), "{kind}: {e}");
+        }
+    }
+
+    #[test]
     fn malformed_lines_name_file_line_and_expectation() {
         let e = error_of("cell gatelabs__x\nstrip n w=0.42 : A EN\n");
         assert_eq!(e.line, 2);

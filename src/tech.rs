@@ -185,13 +185,10 @@ impl Device {
             Device::PfetHvt => 360,
         }
     }
-    /// Smallest drawn width the library allows for this device.
+    /// Smallest drawn width the library allows for this device: the model's narrowest bin,
+    /// since a narrower device builds clean but has no model to simulate it with.
     pub fn min_width(self) -> i64 {
-        if self.is_n() {
-            RULES.nfet_min_w
-        } else {
-            RULES.diff_width
-        }
+        self.model_min_width()
     }
 }
 
@@ -298,8 +295,6 @@ pub struct Rules {
     pub tap_encl_licon: i64,
     /// nsd.5a / psd.5a: implant enclosure of tap.
     pub implant_encl_tap: i64,
-    /// Library rule (not a kit rule): nfet width at least 0.36 um.
-    pub nfet_min_w: i64,
     /// Library rule: gate length at least 0.15 um.
     pub min_l: i64,
 }
@@ -356,7 +351,6 @@ pub const RULES: Rules = Rules {
     hvtp_encl_pfet: 180,
     tap_encl_licon: 120,
     implant_encl_tap: 125,
-    nfet_min_w: 360,
     min_l: 150,
 };
 

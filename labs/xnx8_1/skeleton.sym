@@ -1,7 +1,7 @@
 # Lab xnx8_1 skeleton, written by `gatelabs skeleton --lab xnx8_1` from lab.toml and
 # xnx8_1.cdl. Copy it to xnx8_1.sym (and skeleton.route to xnx8_1.route) and work there.
 #
-# You decide the layout (docs/format.md, and the lab sheet README.md):
+# You decide the layout (the lab sheet README.md, docs/labs.md and docs/format.md):
 # - which devices share diffusion: devices of one kind with a net in common can sit side
 #   by side in one strip, that net one contact between their gates; a strip that visits
 #   each device once (an Euler path) needs no break;

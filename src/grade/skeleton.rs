@@ -53,7 +53,7 @@ fn sym_text(lab: &Lab) -> Result<String> {
         "# Lab {name} skeleton, written by `gatelabs skeleton --lab {name}` from lab.toml and
 # {netlist}. Copy it to {name}.sym (and skeleton.route to {name}.route) and work there.
 #
-# You decide the layout (docs/format.md, and the lab sheet README.md):
+# You decide the layout (the lab sheet README.md, docs/labs.md and docs/format.md):
 # - which devices share diffusion: devices of one kind with a net in common can sit side
 #   by side in one strip, that net one contact between their gates; a strip that visits
 #   each device once (an Euler path) needs no break;

@@ -106,7 +106,7 @@ labelled on li1 where its net has a contact.
 
 | key | value | meaning |
 |---|---|---|
-| `w=` | um, 5 nm grid | drawn width of every device of the strip (at least 0.36 um for an nfet, 0.42 um for a pfet). Required. |
+| `w=` | um, 5 nm grid | drawn width of every device of the strip, at least the model's narrowest bin (0.36 um for `n` and `p`, 0.42 um for `n.lvt`). Required. |
 | `l=` | um, 5 nm grid | gate length, default 0.15 um (the minimum). |
 | `row=` | 0, 1 | device row of the template, default 0; `row=1` only in `double`. |
 

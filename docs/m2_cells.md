@@ -156,7 +156,7 @@ kit fa_1's width); the negotiated router routes it (`order HN COUT B H A CIN SUM
 `cost met1=10 bend=30`, found by a random search: 5 of 60 orders at that cost). It signs
 off (Magic `drc(full)` 0 and the kit deck 0 between taps, in the array and in the
 abutment pairs; LVS unique) and its lab's cases grade as their manifest says (reference
-passes; carry-select cut, missing contact and skeleton fail LVS; the met1 island fails
+passes; carry-select cut and missing contact fail LVS; the skeleton fails build; the met1 island fails
 both DRCs), with their coordinates moved to the new layout.
 
 Characterized in all nine corners (7x7 tables, into `build/`, not committed), eight pass,

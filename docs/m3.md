@@ -211,11 +211,11 @@ the limit and fails it now.
 - lsup_1: reference passes all 8 checks; `vddl_via_cut` (the via onto the VDDL pfet's
   source removed) fails lvs and contention (its 2 ns-vector simulation still passes: the
   floating source holds charge); `weak_pulldown` fails lvs (widths) and contention;
-  the skeleton fails lvs, sim and contention.
+  the skeleton (device list, empty strips) fails build and scores 0, with or without
+  `router negotiated` added.
 - isolo_1: the planted M3 fault `swapped_enable` (data and isolation enable swapped,
   X = SLEEP & !A) fails lvs (`pin: layout SLEEP vs reference A`) and sim (4 of 8 levels).
-- lsup_2, lsdn_1, lsiso_1, isohi_1: reference passes; skeleton fails lvs and sim (and
-  contention for the shifters).
+- lsup_2, lsdn_1, lsiso_1, isohi_1: reference passes; the skeleton fails build and scores 0.
 
 ## Liberty
 
@@ -307,7 +307,7 @@ The fix, in the cell and in the builder:
   the last gate column, X's met1 stays left of it, and a met1 track leads from SLEEP's landing
   to the right edge. The first source was kept as `tests/cases/lsiso_1/boxed_sleep` (a grader case
   that must fail `build`; since reserved pin landings move on it routes legally, and the case
-  now holds a source with SLEEP closed in by kept met1 and li1 blockages); the lab skeleton has the new order. Sign-off unchanged: Magic drc(full)
+  now holds a source with SLEEP closed in by kept met1 and li1 blockages). Sign-off unchanged: Magic drc(full)
   and the kit deck 0 between taps, in the array and beside kit rows, abutment 0 of 1772
   junctions, LVS unique; `gatelabs crossing cells/lsiso_1`: 45 of 45 points, worst flip 21.2 ns
   (ss -40 C, VDDL 1.0 V), static 1.09 nA. Its Liberty needs `make temps` again (tt checked in
