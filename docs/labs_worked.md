@@ -67,13 +67,13 @@ strip p w=0.62 : A /EN_B Y
 
 With the skeleton's router script, which has no `router` line, nothing is wired. The cell
 builds, but A and Y reach only the contacts their pin labels sit on, and grading fails
-LVS (two nets of Magic's own names besides A and Y) and the simulation:
+LVS (two nets of Magic's own names besides A and Y, each with its point) and the simulation:
 
 ```text
 $ gatelabs grade --lab tg_1 my_tg_1/
 lab tg_1, submission my_tg_1 (my_tg_1/): 6 of 8 checks pass, score 6.33 / 8
 ...
-lvs           0.00  does not match tg_1.cdl: the devices are wired differently (same device counts); nets that differ: A, Y, a_119_373#, a_27_373# in the layout, A, Y in the reference  FAIL
+lvs           0.00  does not match tg_1.cdl: the devices are wired differently (same device counts); nets that differ: A, Y, a_119_373# (at 0.595, 1.865 um), a_27_373# (at 0.135, 1.865 um) in the layout, A, Y in the reference  FAIL
 ...
 sim           0.33  2 of 6 output levels right  FAIL
 ...
