@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/build/toolchain/bin:$(PATH)
 CELLS := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.sym))))
 GATELABS := target/release/gatelabs
 
-.PHONY: all install cells libs check test temps bench measure block adders chains domains blocks-refresh
+.PHONY: all install cells libs check test temps bench measure block adders chains domains blocks-refresh crossing
 all: install cells check
 
 install:
@@ -63,6 +63,13 @@ chains: cells libs
 blocks-refresh: cells libs
 	@bash blocks/chains/run.sh refresh
 	@bash blocks/allcells/run.sh refresh
+
+# The crossing tables of docs/m3.md (flip times, static current at rest, the shifter labs'
+# limits beside their references' worst) rewritten from a fresh sweep of our level shifters
+# and the kit's; it fails if a shifter lab's limit is not ten times its reference's worst.
+SHIFTERS := lsup_1 lsup_2 lsiso_1 lsdn_1
+crossing: $(GATELABS)
+	@$(GATELABS) crossing $(addprefix cells/,$(SHIFTERS)) --kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 --out build/crossing --report docs/m3.md
 
 # The M3 cells among kit cells with a VDDL strap (blocks/domains; docs/m3.md, "Placement in context").
 domains: cells libs

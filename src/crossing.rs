@@ -2,8 +2,12 @@
 //! at every process, temperature and low-supply voltage of a sweep, the input steps up
 //! from 0 to its domain's supply (VDDL for an up-shifter, VDDH for a down-shifter) and
 //! back; the output must flip both ways within the hold time, swing to at least 90 % of
-//! its own domain's supply high and at most 10 % low, and the supplies' static current
-//! after each flip is reported (and judged against a limit when one is given: a lab's).
+//! its own domain's supply high and at most 10 % low. Each level is then kept a rest
+//! window longer, and the supplies' static current is the average over the window's last
+//! nanosecond, with the output settled (reported, and judged against a limit when one is
+//! given: a lab's). Measured at the end of the hold instead, a flip that just made it in
+//! time would still be charging its output, and its transition current would pass for
+//! current at rest.
 //! A shifter whose pull-down cannot overpower its cross-coupled loads never flips and
 //! fails here; one whose loads never turn off flips but draws current at rest.
 //!
@@ -17,11 +21,17 @@ use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
+pub mod report;
+
 /// Fraction of VDDH the output must reach high, and stay under low.
 pub const SWING_HIGH: f64 = 0.9;
 pub const SWING_LOW: f64 = 0.1;
 /// The transient step.
 const STEP_PS: f64 = 10.0;
+/// The input rises this long after the start (ns): the cell starts from rest at input 0.
+const START_NS: f64 = 1.0;
+/// The static current is averaged over this much of the end of each rest window (ns).
+const STATIC_WINDOW_NS: f64 = 1.0;
 
 /// What to sweep and how the cell is driven.
 #[derive(Debug, Clone)]
@@ -32,11 +42,18 @@ pub struct Sweep {
     pub high_volts: f64,
     /// Input held at each level this long (ns); a flip must finish inside it.
     pub hold_ns: f64,
+    /// Each level is kept this much longer after its hold (ns), so that the static current
+    /// is measured with the output at rest.
+    pub rest_ns: f64,
     pub load_ff: f64,
 }
 
 impl Sweep {
     /// The sweep: ss/tt/ff at -40/27/125 C with VDDL 1.0..1.8 V into VDDH 1.8 V.
+    /// The rest window is as long as the hold: a flip that ends inside the hold has
+    /// another hold to settle. For every reference, a window four times as long moves no
+    /// static current by 0.001 nA (docs/m3.md; lsdn_1, whose X takes 27.4 ns of the hold
+    /// to rise at ss -40 C, VDDL 1.0 V, is checked in tests/integration/m3_lsup.rs).
     pub fn full() -> Sweep {
         Sweep {
             processes: vec![Process::Ss, Process::Tt, Process::Ff],
@@ -44,8 +61,29 @@ impl Sweep {
             low_volts: vec![1.0, 1.2, 1.4, 1.6, 1.8],
             high_volts: 1.8,
             hold_ns: 30.0,
+            rest_ns: 30.0,
             load_ff: 5.0,
         }
+    }
+
+    /// How long each input level lasts (ns): its hold, then its rest window.
+    fn level_ns(&self) -> f64 {
+        self.hold_ns + self.rest_ns
+    }
+
+    /// The end of the transient of one point (ns): the input rises at [`START_NS`] and
+    /// falls a level later.
+    fn stop_ns(&self) -> f64 {
+        START_NS + 2.0 * self.level_ns()
+    }
+
+    /// For the high level, then the low one: the end of its hold, where the output level
+    /// is judged, and the end of its rest window, where the static current is (ns).
+    fn level_ends_ns(&self) -> [(f64, f64); 2] {
+        [0.0, 1.0].map(|k| {
+            let start = START_NS + k * self.level_ns();
+            (start + self.hold_ns, start + self.level_ns())
+        })
     }
 }
 
@@ -82,7 +120,7 @@ pub struct FlipPoint {
     /// Output at the end of the high and the low hold, V.
     pub out_high: Option<f64>,
     pub out_low: Option<f64>,
-    /// Largest static current drawn from VDDH and VDDL at the end of either hold, nA.
+    /// Largest static current drawn from VDDH and VDDL at the end of either rest window, nA.
     pub static_high_na: Option<f64>,
     pub static_low_na: Option<f64>,
     /// ngspice stopped this point's transient at the time-point limit.
@@ -187,7 +225,7 @@ impl FlipReport {
     /// A markdown table, one row per point.
     pub fn table(&self) -> String {
         let mut s = String::from("| process | T (C) | VDDL (V) | rise (ps) | fall (ps) | X high (V) | X low (V) | static VDDH (nA) | static VDDL (nA) |\n|---|---|---|---|---|---|---|---|---|\n");
-        let f = |v: Option<f64>, d: usize| v.map_or("none".to_string(), |v| format!("{v:.d$}"));
+        let f = number;
         for p in &self.points {
             let _ = writeln!(
                 s,
@@ -197,6 +235,17 @@ impl FlipReport {
         }
         s
     }
+}
+
+/// `v` with `digits` decimals, or `none`.
+fn number(v: Option<f64>, digits: usize) -> String {
+    v.map_or("none".to_string(), |v| format!("{v:.digits$}"))
+}
+
+/// The static-current limit of a level-shifter lab whose reference draws at most
+/// `worst_na` at rest: ten times that, rounded up to a whole nA.
+pub fn static_limit_rule_na(worst_na: f64) -> f64 {
+    (10.0 * worst_na).ceil()
 }
 
 fn measure_tag(p: Process, t: f64, v: f64) -> String {
@@ -220,10 +269,11 @@ fn deck(netlist: &Path, top: &str, pins: &[String], roles: &ShifterPins, sweep: 
             other => bail!("{}: pin `{other}` of {top} has no role in the shifter test bench", netlist.display()),
         });
     }
-    let (hold, edge) = (sweep.hold_ns, 0.02);
-    let stop = stop_ns(sweep);
+    let (level, edge) = (sweep.level_ns(), 0.02);
+    let stop = sweep.stop_ns();
+    let pulse = |high: f64| format!("0 {high} {START_NS}n {edge}n {edge}n {level}n {}n", 2.0 * level);
     let _ = writeln!(d, "VH vh 0 {}", sweep.high_volts);
-    let _ = writeln!(d, "VL vl 0 1.0\nVA a 0 PULSE(0 1.0 1n {edge}n {edge}n {hold}n {}n)", 2.0 * hold);
+    let _ = writeln!(d, "VL vl 0 1.0\nVA a 0 PULSE({})", pulse(1.0));
     let _ = writeln!(d, "X1 {} {top}\nCL x 0 {}f", nodes.join(" "), sweep.load_ff);
     let _ = writeln!(d, ".control\nset noaskquit\n{}", session::time_point_stop(stop * 1e-9, STEP_PS * 1e-12));
     let vh = sweep.high_volts;
@@ -231,25 +281,20 @@ fn deck(netlist: &Path, top: &str, pins: &[String], roles: &ShifterPins, sweep: 
         for &v in &sweep.low_volts {
             let tag = measure_tag(process, t, v);
             let (vin, vout) = if roles.down { (vh, v) } else { (v, vh) };
-            let _ = writeln!(d, "option temp={t}\nalter VL dc={v}\nalter @VA[pulse] = [ 0 {vin} 1n {edge}n {edge}n {hold}n {}n ]", 2.0 * hold);
+            let _ = writeln!(d, "option temp={t}\nalter VL dc={v}\nalter @VA[pulse] = [ {} ]", pulse(vin));
             let _ = writeln!(d, "tran {STEP_PS}p {stop}n\nlet n_{tag} = length(time)\necho \"n_{tag} = $&n_{tag}\"");
             let _ = writeln!(d, "meas tran r_{tag} TRIG v(a) VAL={} RISE=1 TARG v(x) VAL={} RISE=1", vin / 2.0, SWING_HIGH * vout);
             let _ = writeln!(d, "meas tran f_{tag} TRIG v(a) VAL={} FALL=1 TARG v(x) VAL={} FALL=1", vin / 2.0, SWING_LOW * vout);
-            let (hi_end, lo_end) = (1.0 + hold, stop);
-            let _ = writeln!(d, "meas tran xh_{tag} FIND v(x) AT={hi_end}n\nmeas tran xl_{tag} FIND v(x) AT={lo_end}n");
-            for (src, name) in [("VH", "ih"), ("VL", "il")] {
-                let _ = writeln!(d, "meas tran {name}h_{tag} AVG i({src}) FROM={}n TO={hi_end}n", hi_end - 1.0);
-                let _ = writeln!(d, "meas tran {name}l_{tag} AVG i({src}) FROM={}n TO={lo_end}n", lo_end - 1.0);
+            for ((hold_end, rest_end), level) in sweep.level_ends_ns().into_iter().zip(["h", "l"]) {
+                let _ = writeln!(d, "meas tran x{level}_{tag} FIND v(x) AT={hold_end}n");
+                for (src, name) in [("VH", "ih"), ("VL", "il")] {
+                    let _ = writeln!(d, "meas tran {name}{level}_{tag} AVG i({src}) FROM={}n TO={rest_end}n", rest_end - STATIC_WINDOW_NS);
+                }
             }
         }
     }
     d += ".endc\n.end\n";
     Ok(d)
-}
-
-/// The transient of one point: the input rises at 1 ns and falls a hold later; each level is held.
-fn stop_ns(sweep: &Sweep) -> f64 {
-    1.0 + 2.0 * sweep.hold_ns
 }
 
 /// Parse `name = value` measure lines of ngspice's output.
@@ -274,7 +319,7 @@ pub fn check_shifter(netlist: &Path, top: &str, roles: &ShifterPins, sweep: &Swe
     let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read {}", netlist.display()))?;
     let pins = subckt_pins(&text, top).with_context(|| format!("{}: no `.subckt {top}`", netlist.display()))?;
     let netlist = std::fs::canonicalize(netlist)?;
-    let time_point_limit = session::time_point_limit(stop_ns(sweep) * 1e-9, STEP_PS * 1e-12);
+    let time_point_limit = session::time_point_limit(sweep.stop_ns() * 1e-9, STEP_PS * 1e-12);
     let per_process: Vec<Result<Vec<FlipPoint>>> = sweep
         .processes
         .par_iter()
@@ -333,6 +378,10 @@ pub struct CrossingArgs {
     /// low supply LOWLVPWR), e.g. sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4.
     #[arg(long)]
     pub kit: Vec<String>,
+    /// A document whose crossing tables (between their markers) are rewritten from this
+    /// run: docs/m3.md, through `make crossing`
+    #[arg(long)]
+    pub report: Option<PathBuf>,
 }
 
 /// The kit's schematic (CDL) subckt of `cell` as ngspice input: M cards with bare model
@@ -386,8 +435,8 @@ pub fn check_kit_cell(cell: &str, out: &Path) -> Result<FlipReport> {
     check_shifter(&netlist, cell, &roles, &Sweep::full(), &dir.join("sim"))
 }
 
-/// Build `cell_dir`'s views, extract them with parasitics and run the full sweep.
-pub fn check_cell(cell_dir: &Path, out: &Path) -> Result<FlipReport> {
+/// Build `cell_dir`'s views, extract them with parasitics and run `sweep`.
+pub fn check_cell(cell_dir: &Path, sweep: &Sweep, out: &Path) -> Result<FlipReport> {
     let src = crate::build::CellSources::new(cell_dir);
     let dir = out.join(&src.short_name);
     src.build()?.write_views(&src.short_name, &dir)?;
@@ -396,31 +445,56 @@ pub fn check_cell(cell_dir: &Path, out: &Path) -> Result<FlipReport> {
     let sym = crate::symbolic::read(&src.view("sym"))?;
     let mut roles = ShifterPins { down: crate::domain::output_on_low_supply(&sym), ..ShifterPins::default() };
     roles.held_low = sym.pins.iter().zip(&sym.directions).filter(|(p, d)| **d == crate::symbolic::PinDirection::Input && **p != roles.input).map(|(p, _)| p.clone()).collect();
-    check_shifter(&ex.rc_spice, &top, &roles, &Sweep::full(), &dir.join("sim"))
+    check_shifter(&ex.rc_spice, &top, &roles, sweep, &dir.join("sim"))
 }
 
 pub fn run_command(args: &CrossingArgs) -> Result<()> {
     let mut failed = Vec::new();
+    let mut swept = Vec::new();
     for cell in &args.cells {
         let name = cell.file_name().unwrap_or_default().to_string_lossy().into_owned();
         let t = std::time::Instant::now();
-        let report = check_cell(cell, &args.out)?;
+        let report = check_cell(cell, &Sweep::full(), &args.out)?;
         println!("{name}: {} ({:.0} s)\n{}", if report.passed() { "PASS" } else { "FAIL" }, t.elapsed().as_secs_f64(), report.summary());
         std::fs::write(args.out.join(&name).join("flip.md"), report.table())?;
         if !report.passed() {
-            failed.push(name);
+            failed.push(format!("{name}: the flip check failed"));
         }
+        swept.push(report::Swept { label: name, kit_schematic: false, report });
     }
     for cell in &args.kit {
         let report = check_kit_cell(cell, &args.out)?;
         println!("{cell} (kit, schematic netlist): {}\n{}", if report.passed() { "PASS" } else { "FAIL" }, report.summary());
         std::fs::write(args.out.join(cell).join("flip.md"), report.table())?;
+        swept.push(report::Swept { label: format!("kit {}", cell.trim_start_matches("sky130_fd_sc_hd__")), kit_schematic: true, report });
+    }
+    if let Some(doc) = &args.report {
+        let limits = lab_limits(&swept)?;
+        let text = std::fs::read_to_string(doc).with_context(|| format!("cannot read {}", doc.display()))?;
+        std::fs::write(doc, report::write_tables(&text, &swept, &limits).with_context(|| format!("{}", doc.display()))?)?;
+        println!("wrote {}", doc.display());
+        failed.extend(limits.iter().filter_map(report::LabLimit::off_rule));
     }
     if failed.is_empty() {
         Ok(())
     } else {
-        bail!("flip check failed for: {}", failed.join(", "))
+        bail!("{}", failed.join("\n"))
     }
+}
+
+/// The static-current limit of each level-shifter lab whose reference (cells/<lab>) was
+/// swept, beside that reference's worst static current.
+fn lab_limits(swept: &[report::Swept]) -> Result<Vec<report::LabLimit>> {
+    use crate::grade::lab::{default_labs_dir, Lab};
+    let dir = default_labs_dir();
+    let names = Lab::names(&dir);
+    let mut limits = Vec::new();
+    for s in swept.iter().filter(|s| !s.kit_schematic && names.contains(&s.label)) {
+        let Some(limit_na) = Lab::load(&dir, &s.label)?.static_current_limit_na else { continue };
+        let Some((worst_na, at)) = s.report.worst_static() else { bail!("{}: no static current was measured at any point", s.label) };
+        limits.push(report::LabLimit { lab: s.label.clone(), worst_na, at: at.name(), limit_na });
+    }
+    Ok(limits)
 }
 
 #[cfg(test)]

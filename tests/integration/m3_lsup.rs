@@ -1,7 +1,7 @@
 //! M3 end to end on lsup_1 (double height, VDDL on met2): sign-off in every placement
 //! (between taps, abutment array, beside single-height kit rows), LVS with VDDL a net of
-//! its own, the flip/swing sweep on the extracted R+C netlist, and damaged copies that
-//! each of those checks must fail.
+//! its own, the flip/swing sweep on the extracted R+C netlist with its static current at
+//! rest (lsdn_1), and damaged copies that each of those checks must fail.
 use gatelabs::build::CellSources;
 use gatelabs::crossing;
 use gatelabs::signoff::{self, Edit, Rect};
@@ -67,7 +67,7 @@ fn a_fault_only_kit_rows_meet_fails_the_kit_row_placement() {
 }
 
 fn sweep(cell_dir: &Path, name: &str) -> crossing::FlipReport {
-    crossing::check_cell(cell_dir, &out_dir(name)).unwrap()
+    crossing::check_cell(cell_dir, &crossing::Sweep::full(), &out_dir(name)).unwrap()
 }
 
 #[test]
@@ -94,6 +94,38 @@ fn lsup_1_flips_with_full_swing_everywhere_and_narrow_input_nfets_do_not() {
     println!("{}", weak.summary());
     assert!(!weak.passed(), "narrow input nfets must fail the contention check");
     assert!(weak.failures().iter().any(|f| f.contains("never")), "{}", weak.summary());
+}
+
+/// Points whose static current from either supply differs between `a` and `b` by more
+/// than 0.01 nA (the tables' resolution).
+fn static_moved(a: &crossing::FlipReport, b: &crossing::FlipReport) -> Vec<String> {
+    assert_eq!(a.points.len(), b.points.len());
+    let moved = |x: Option<f64>, y: Option<f64>| (x.unwrap() - y.unwrap()).abs() > 0.01;
+    a.points
+        .iter()
+        .zip(&b.points)
+        .filter(|(p, q)| moved(p.static_high_na, q.static_high_na) || moved(p.static_low_na, q.static_low_na))
+        .map(|(p, _)| p.name())
+        .collect()
+}
+
+#[test]
+fn lsdn_1_static_current_is_measured_at_rest_at_every_point() {
+    // lsdn_1 settles last of the references: at ss -40 C, VDDL 1.0 V its X takes 27.4 ns of
+    // the 30 ns hold to rise. A rest window four times as long must not move any point's
+    // static current; measured with no rest window (at the end of the hold) that point's
+    // current is still charging X, so the comparison can tell.
+    let cell = root().join("cells/lsdn_1");
+    let full = crossing::Sweep::full();
+    let run = |rest_ns: f64, name: &str| crossing::check_cell(&cell, &crossing::Sweep { rest_ns, ..full.clone() }, &out_dir(name)).unwrap();
+    let (rest, long, none) = (run(full.rest_ns, "rest"), run(4.0 * full.rest_ns, "rest_long"), run(0.0, "rest_none"));
+    println!("{}\n{}", rest.summary(), none.summary());
+    assert!(rest.passed() && long.passed(), "{}", rest.summary());
+    assert_eq!(static_moved(&rest, &long), Vec::<String>::new());
+    let slow = "ss  -40 C VDDL 1.0 V";
+    assert!(static_moved(&none, &long).iter().any(|p| p == slow), "{}", none.summary());
+    let at = |r: &crossing::FlipReport| r.points.iter().find(|p| p.name() == slow).and_then(|p| p.static_na()).unwrap();
+    assert!(at(&none) > 100.0 && at(&rest) < 0.01, "at {slow}: {} nA at the end of the hold, {} nA at rest", at(&none), at(&rest));
 }
 
 #[test]

@@ -2,10 +2,10 @@
 //! [`crate::crossing`] on the extracted R+C netlist: the output must flip both ways with
 //! full swing at ss/tt/ff, -40/27/125 C and VDDL 1.0..1.8 V, so a pull-down too weak to
 //! overpower the cross-coupled loads fails here even where the two grading corners pass.
-//! At every point the static current from either supply after each flip must stay within
-//! the lab's `static_current_limit_na`, so loads that never turn off (drawn
-//! diode-connected, say) fail although the output flips. Other labs have nothing to check
-//! and pass.
+//! At every point the static current from either supply at rest after each flip (the end
+//! of the sweep's rest window) must stay within the lab's `static_current_limit_na`, so
+//! loads that never turn off (drawn diode-connected, say) fail although the output flips.
+//! Other labs have nothing to check and pass.
 use super::{Check, Context, Outcome, Problem};
 use crate::crossing::{check_shifter, ShifterPins, Sweep};
 use crate::tool::ToolError;

@@ -53,129 +53,99 @@ the nine corners, and the crossing tables below re-run on them.
 
 ## Swing, flip time and static current
 
-`gatelabs crossing cells/lsup_1 cells/lsup_2 --kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4`
-(`src/crossing.rs`): our cells on their extracted netlist with R and C (Magic extresist),
-the kit cell on its schematic CDL (the kit's extracted SPICE of this cell leaves part of
-its ground unnamed). VPWR (VDDH) 1.8 V at every corner, A a 20 ps step from 0 to VDDL and
-back, 30 ns holds, 5 fF on X. Rise: A 50 % to X 90 % of VDDH; fall: A 50 % to X 10 %.
-X high / low: X at the end of each hold. Static current: the larger of the two holds'
-last-nanosecond average, per supply. One ngspice session per process, 45 points; about
-20 s a cell.
+`make crossing` (`gatelabs crossing cells/lsup_1 cells/lsup_2 cells/lsiso_1 cells/lsdn_1
+--kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 --report docs/m3.md`, `src/crossing.rs`)
+writes the three crossing tables of this document between their markers; they are not edited
+by hand. Our cells run on their extracted netlist with R and C (Magic extresist), the kit
+cell on its schematic CDL (the kit's extracted SPICE of this cell leaves part of its ground
+unnamed). VPWR (VDDH) 1.8 V at every corner, 5 fF on X, A a 20 ps step from 0 to its
+domain's supply (VDDL for the up-shifters, VDDH for lsdn_1) and back; lsiso_1 holds SLEEP
+at 0. Each level of A lasts 60 ns: a 30 ns hold, then a 30 ns rest window. Rise: A 50 % to
+X 90 % of X's supply (VDDH, or VDDL for lsdn_1); fall: A 50 % to X 10 %. X is judged at the
+end of each hold. Static current: the average over the last nanosecond of each rest window,
+per supply; the larger of the two levels' is reported. One ngspice session (one thread) per
+process, each in its own run folder, 45 points a cell.
 
-Pass rule: at every point X flips both ways inside the hold and ends at >= 90 % / <= 10 %
-of VDDH. All three pass at all 45 points; every lsup_1 end level is 1.800 / 0.000 V.
+Pass rule: at every point X flips both ways inside the hold and ends it at >= 90 % / <= 10 %
+of its supply; in the grader's `contention` check the static current must also stay within
+the lab's limit (below).
 
-| process | T (C) | VDDL (V) | lsup_1 rise / fall (ps) | lsup_1 X high / low (V) | lsup_1 static VDDH / VDDL (nA) | lsup_2 rise / fall (ps) | lsup_2 static VDDH / VDDL (nA) | kit isowell_4 rise / fall (ps) | kit static VDDH / VDDL (nA) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss | -40 | 1.0 | 1173 / 21164 | 1.800 / 0.000 | 0.01 / 0.13 | 1346 / 20760 | 0.01 / 0.09 | 295 / 23502 | 0.14 / 18.20 |
-| ss | -40 | 1.2 | 294 / 1120 | 1.800 / 0.000 | 0.01 / 0.00 | 238 / 1149 | 0.01 / 0.00 | 235 / 1001 | 0.04 / 0.00 |
-| ss | -40 | 1.4 | 254 / 527 | 1.800 / 0.000 | 0.01 / 0.00 | 183 / 559 | 0.01 / 0.00 | 229 / 392 | 0.05 / 0.00 |
-| ss | -40 | 1.6 | 241 / 423 | 1.800 / 0.000 | 0.01 / 0.00 | 165 / 455 | 0.01 / 0.00 | 226 / 289 | 0.05 / 0.00 |
-| ss | -40 | 1.8 | 234 / 387 | 1.800 / 0.000 | 0.01 / 0.00 | 157 / 420 | 0.01 / 0.00 | 224 / 253 | 0.04 / 0.00 |
-| ss | 27 | 1.0 | 604 / 2659 | 1.800 / 0.000 | 0.01 / 0.00 | 645 / 2654 | 0.02 / 0.00 | 282 / 2891 | 0.05 / 0.00 |
-| ss | 27 | 1.2 | 280 / 706 | 1.800 / 0.000 | 0.01 / 0.00 | 229 / 732 | 0.01 / 0.00 | 238 / 562 | 0.04 / 0.00 |
-| ss | 27 | 1.4 | 243 / 483 | 1.800 / 0.000 | 0.01 / 0.00 | 179 / 510 | 0.01 / 0.00 | 231 / 333 | 0.04 / 0.00 |
-| ss | 27 | 1.6 | 230 / 417 | 1.800 / 0.000 | 0.01 / 0.00 | 161 / 445 | 0.02 / 0.00 | 227 / 269 | 0.04 / 0.00 |
-| ss | 27 | 1.8 | 223 / 391 | 1.800 / 0.000 | 0.01 / 0.00 | 152 / 419 | 0.01 / 0.00 | 225 / 242 | 0.03 / 0.01 |
-| ss | 125 | 1.0 | 442 / 1004 | 1.800 / 0.000 | 0.07 / 0.02 | 450 / 1020 | 0.08 / 0.02 | 277 / 892 | 0.11 / 0.00 |
-| ss | 125 | 1.2 | 264 / 557 | 1.800 / 0.000 | 0.07 / 0.02 | 219 / 577 | 0.08 / 0.02 | 243 / 395 | 0.12 / 0.00 |
-| ss | 125 | 1.4 | 231 / 453 | 1.800 / 0.000 | 0.07 / 0.02 | 174 / 473 | 0.08 / 0.02 | 234 / 290 | 0.11 / 0.01 |
-| ss | 125 | 1.6 | 218 / 412 | 1.800 / 0.000 | 0.07 / 0.02 | 157 / 433 | 0.08 / 0.02 | 231 / 249 | 0.12 / 0.01 |
-| ss | 125 | 1.8 | 211 / 392 | 1.800 / 0.000 | 0.07 / 0.02 | 148 / 413 | 0.08 / 0.02 | 229 / 229 | 0.12 / 0.01 |
-| tt | -40 | 1.0 | 486 / 5254 | 1.800 / 0.000 | 0.01 / 0.00 | 509 / 5237 | 0.02 / 0.00 | 214 / 5512 | 0.05 / 0.00 |
-| tt | -40 | 1.2 | 237 / 672 | 1.800 / 0.000 | 0.01 / 0.00 | 189 / 694 | 0.02 / 0.00 | 192 / 573 | 0.03 / 0.00 |
-| tt | -40 | 1.4 | 209 / 403 | 1.800 / 0.000 | 0.01 / 0.00 | 151 / 428 | 0.01 / 0.00 | 188 / 295 | 0.05 / 0.01 |
-| tt | -40 | 1.6 | 199 / 340 | 1.800 / 0.000 | 0.01 / 0.00 | 138 / 364 | 0.01 / 0.00 | 185 / 232 | 0.04 / 0.01 |
-| tt | -40 | 1.8 | 195 / 315 | 1.800 / 0.000 | 0.01 / 0.00 | 132 / 341 | 0.02 / 0.00 | 185 / 207 | 0.04 / 0.01 |
-| tt | 27 | 1.0 | 393 / 1263 | 1.800 / 0.000 | 0.01 / 0.00 | 400 / 1275 | 0.02 / 0.00 | 213 / 1196 | 0.05 / 0.00 |
-| tt | 27 | 1.2 | 228 / 502 | 1.800 / 0.000 | 0.01 / 0.00 | 185 / 522 | 0.02 / 0.00 | 193 / 391 | 0.06 / 0.00 |
-| tt | 27 | 1.4 | 201 / 375 | 1.800 / 0.000 | 0.01 / 0.00 | 149 / 395 | 0.02 / 0.00 | 189 / 261 | 0.05 / 0.01 |
-| tt | 27 | 1.6 | 191 / 332 | 1.800 / 0.000 | 0.01 / 0.00 | 135 / 352 | 0.01 / 0.00 | 187 / 218 | 0.06 / 0.01 |
-| tt | 27 | 1.8 | 186 / 313 | 1.800 / 0.000 | 0.01 / 0.00 | 128 / 333 | 0.01 / 0.00 | 185 / 199 | 0.05 / 0.01 |
-| tt | 125 | 1.0 | 332 / 682 | 1.800 / 0.000 | 0.13 / 0.03 | 328 / 695 | 0.16 / 0.03 | 214 / 559 | 0.34 / 0.02 |
-| tt | 125 | 1.2 | 219 / 425 | 1.800 / 0.000 | 0.13 / 0.04 | 180 / 439 | 0.16 / 0.04 | 197 / 304 | 0.32 / 0.02 |
-| tt | 125 | 1.4 | 194 / 355 | 1.800 / 0.000 | 0.13 / 0.04 | 147 / 370 | 0.16 / 0.04 | 193 / 235 | 0.31 / 0.03 |
-| tt | 125 | 1.6 | 184 / 326 | 1.800 / 0.000 | 0.13 / 0.04 | 133 / 340 | 0.16 / 0.04 | 191 / 206 | 0.31 / 0.03 |
-| tt | 125 | 1.8 | 179 / 311 | 1.800 / 0.000 | 0.13 / 0.05 | 126 / 325 | 0.16 / 0.05 | 191 / 192 | 0.31 / 0.04 |
-| ff | -40 | 1.0 | 298 / 1583 | 1.800 / 0.000 | 0.01 / 0.00 | 285 / 1598 | 0.01 / 0.00 | 171 / 1536 | 0.07 / 0.00 |
-| ff | -40 | 1.2 | 198 / 446 | 1.800 / 0.000 | 0.01 / 0.00 | 153 / 464 | 0.02 / 0.00 | 162 / 368 | 0.07 / 0.01 |
-| ff | -40 | 1.4 | 180 / 315 | 1.800 / 0.000 | 0.01 / 0.00 | 129 / 333 | 0.01 / 0.00 | 160 / 234 | 0.05 / 0.01 |
-| ff | -40 | 1.6 | 173 / 275 | 1.800 / 0.000 | 0.01 / 0.00 | 119 / 294 | 0.02 / 0.00 | 159 / 194 | 0.04 / 0.00 |
-| ff | -40 | 1.8 | 169 / 259 | 1.800 / 0.000 | 0.01 / 0.00 | 114 / 278 | 0.02 / 0.00 | 158 / 176 | 0.04 / 0.00 |
-| ff | 27 | 1.0 | 272 / 704 | 1.800 / 0.000 | 0.01 / 0.00 | 257 / 718 | 0.02 / 0.00 | 173 / 608 | 0.08 / 0.00 |
-| ff | 27 | 1.2 | 192 / 376 | 1.800 / 0.000 | 0.01 / 0.00 | 151 / 391 | 0.02 / 0.00 | 164 / 290 | 0.07 / 0.01 |
-| ff | 27 | 1.4 | 175 / 301 | 1.800 / 0.000 | 0.01 / 0.00 | 127 / 316 | 0.02 / 0.00 | 162 / 215 | 0.03 / 0.00 |
-| ff | 27 | 1.6 | 168 / 272 | 1.800 / 0.000 | 0.01 / 0.00 | 118 / 288 | 0.02 / 0.00 | 161 / 187 | 0.08 / 0.01 |
-| ff | 27 | 1.8 | 164 / 259 | 1.800 / 0.000 | 0.01 / 0.00 | 112 / 274 | 0.02 / 0.00 | 161 / 173 | 0.04 / 0.00 |
-| ff | 125 | 1.0 | 254 / 491 | 1.800 / 0.000 | 1.09 / 0.26 | 236 / 503 | 1.80 / 0.26 | 182 / 388 | 4.11 / 0.24 |
-| ff | 125 | 1.2 | 191 / 342 | 1.800 / 0.000 | 1.09 / 0.34 | 152 / 354 | 1.80 / 0.34 | 173 / 254 | 4.11 / 0.33 |
-| ff | 125 | 1.4 | 175 / 295 | 1.800 / 0.000 | 1.09 / 0.45 | 129 / 307 | 1.80 / 0.45 | 172 / 210 | 4.11 / 0.44 |
-| ff | 125 | 1.6 | 168 / 274 | 1.800 / 0.000 | 1.09 / 0.59 | 119 / 285 | 1.80 / 0.59 | 170 / 190 | 4.11 / 0.57 |
-| ff | 125 | 1.8 | 164 / 263 | 1.800 / 0.000 | 1.09 / 0.76 | 114 / 274 | 1.80 / 0.76 | 170 / 178 | 4.11 / 0.75 |
+Why a rest window: measured at the end of the hold instead, as the check first did, lsdn_1's
+worst "static" current was 108.55 nA at ss -40 C, VDDL 1.0 V, where X takes 27.4 ns of the
+30 ns hold to rise and stood at 0.951 V of 1.0 V when the hold ended: that was the current
+still charging X, and the lab's limit, ten times it (1086 nA), was loose. At the end of the
+rest window the same point draws 0.00 nA (the table below). With a rest window four times as
+long (120 ns) no static current of the four references moved by more than 0.0005 nA;
+tests/integration/m3_lsup.rs checks that for lsdn_1 at every point (within 0.01 nA), and that
+without a rest window the same comparison fails at ss -40 C, VDDL 1.0 V. The kit cell's
+largest current at the hold's end was a transition current too (18.2 nA from VDDL at ss
+-40 C, VDDL 1.0 V, after its 23.5 ns fall); at rest its largest is leakage at ff 125 C.
 
-Worst flip: lsup_1 21.2 ns, lsup_2 20.8 ns, kit 23.5 ns, all the falling edge at ss -40 C
-with VDDL 1.0 V. The slow edge is AB rising: the VDDL inverter's hvt pfet sees only
-1.0 V of gate drive at ss -40 C (as the kit's does). From VDDL 1.2 V up every flip of
-lsup_1 is under 1.2 ns. Worst static current: lsup_1 1.09 nA, lsup_2 1.80 nA (both VDDH
-at ff 125 C), kit 18.2 nA (VDDL at ss -40 C, VDDL 1.0 V).
+<!-- crossing summary: begin (make crossing) -->
+| cell | netlist | points that pass | worst flip (ps) | at | X at the end of the holds: lowest high / highest low (of its supply) | worst static current (nA) | at |
+|---|---|---|---|---|---|---|---|
+| lsup_1 | extracted, R and C | 45 of 45 | 21164 | ss  -40 C VDDL 1.0 V | 1.000 / 0.000 | 1.09 | ff  125 C VDDL 1.8 V |
+| lsup_2 | extracted, R and C | 45 of 45 | 20760 | ss  -40 C VDDL 1.0 V | 1.000 / 0.000 | 1.80 | ff  125 C VDDL 1.8 V |
+| lsiso_1 | extracted, R and C | 45 of 45 | 21138 | ss  -40 C VDDL 1.0 V | 1.000 / 0.000 | 1.09 | ff  125 C VDDL 1.8 V |
+| lsdn_1 | extracted, R and C | 45 of 45 | 27353 | ss  -40 C VDDL 1.0 V | 0.951 / 0.000 | 0.84 | ff  125 C VDDL 1.8 V |
+| kit lpflow_lsbuf_lh_isowell_4 | kit schematic (CDL) | 45 of 45 | 23502 | ss  -40 C VDDL 1.0 V | 1.000 / 0.000 | 4.11 | ff  125 C VDDL 1.6 V |
+<!-- crossing summary: end -->
 
-lsiso_1 (`gatelabs crossing cells/lsiso_1`, SLEEP held at 0): all 45 points pass; worst
-flip 21.1 ns (ss -40 C, VDDL 1.0 V), worst static current 1.09 nA (ff 125 C, VDDL 1.8 V).
+The slowest flips are all at ss -40 C with VDDL 1.0 V. In the up-shifters it is the falling
+edge, AB rising: the VDDL inverter's hvt pfet sees only 1.0 V of gate drive (as the kit's
+does). In lsdn_1 it is X rising: the second inverter's hvt pfet on VDDL = 1.0 V. From VDDL
+1.2 V up every flip is much faster (the table below). The largest static currents are
+leakage at ff 125 C.
 
-lsdn_1 (`gatelabs crossing cells/lsdn_1`; the input steps 0 to VDDH, X judged against
-VDDL): all 45 points pass. Worst flip 27.3 ns (X rising, ss -40 C, VDDL 1.0 V: the
-second inverter's hvt pfet with 1.0 V of gate drive), 1.4 ns from VDDL 1.2 V up. At that
-one point X is still rising at the end of the hold (0.952 V of 1.0 V, above the 90 %
-line), so its 108 nA "static" VDDL current is the tail of the transition; everywhere
-else static current is under 1 nA.
-
-| process | T (C) | VDDL (V) | rise (ps) | fall (ps) | X high (V) | X low (V) | static VDDH (nA) | static VDDL (nA) |
-|---|---|---|---|---|---|---|---|---|
-| ss | -40 | 1.0 | 27287 | 13423 | 0.952 | 0.000 | -0.00 | 107.79 |
-| ss | -40 | 1.2 | 1378 | 842 | 1.200 | 0.000 | -0.00 | 0.00 |
-| ss | -40 | 1.4 | 433 | 316 | 1.400 | 0.000 | 0.00 | 0.00 |
-| ss | -40 | 1.6 | 262 | 203 | 1.600 | 0.000 | 0.00 | 0.00 |
-| ss | -40 | 1.8 | 203 | 157 | 1.800 | 0.000 | 0.00 | 0.00 |
-| ss | 27 | 1.0 | 2951 | 2006 | 1.000 | 0.000 | -0.00 | 0.00 |
-| ss | 27 | 1.2 | 655 | 526 | 1.200 | 0.000 | 0.00 | 0.00 |
-| ss | 27 | 1.4 | 338 | 288 | 1.400 | 0.000 | 0.00 | 0.00 |
-| ss | 27 | 1.6 | 240 | 205 | 1.600 | 0.000 | 0.00 | 0.00 |
-| ss | 27 | 1.8 | 198 | 165 | 1.800 | 0.000 | -0.00 | 0.01 |
-| ss | 125 | 1.0 | 776 | 852 | 1.000 | 0.000 | 0.00 | 0.02 |
-| ss | 125 | 1.2 | 396 | 413 | 1.200 | 0.000 | 0.00 | 0.03 |
-| ss | 125 | 1.4 | 275 | 274 | 1.400 | 0.000 | -0.00 | 0.03 |
-| ss | 125 | 1.6 | 221 | 212 | 1.600 | 0.000 | 0.00 | 0.03 |
-| ss | 125 | 1.8 | 194 | 177 | 1.800 | 0.000 | 0.00 | 0.03 |
-| tt | -40 | 1.0 | 6803 | 3450 | 1.000 | 0.000 | 0.00 | 0.00 |
-| tt | -40 | 1.2 | 725 | 464 | 1.200 | 0.000 | -0.00 | 0.00 |
-| tt | -40 | 1.4 | 312 | 227 | 1.400 | 0.000 | 0.00 | 0.00 |
-| tt | -40 | 1.6 | 210 | 159 | 1.600 | 0.000 | 0.00 | 0.00 |
-| tt | -40 | 1.8 | 170 | 128 | 1.800 | 0.000 | 0.00 | 0.01 |
-| tt | 27 | 1.0 | 1263 | 908 | 1.000 | 0.000 | -0.00 | 0.00 |
-| tt | 27 | 1.2 | 426 | 342 | 1.200 | 0.000 | 0.00 | 0.00 |
-| tt | 27 | 1.4 | 255 | 212 | 1.400 | 0.000 | 0.00 | 0.00 |
-| tt | 27 | 1.6 | 193 | 160 | 1.600 | 0.000 | 0.00 | 0.00 |
-| tt | 27 | 1.8 | 164 | 132 | 1.800 | 0.000 | -0.00 | 0.01 |
-| tt | 125 | 1.0 | 493 | 513 | 1.000 | 0.000 | -0.00 | 0.04 |
-| tt | 125 | 1.2 | 293 | 288 | 1.200 | 0.000 | 0.00 | 0.05 |
-| tt | 125 | 1.4 | 217 | 205 | 1.400 | 0.000 | 0.00 | 0.05 |
-| tt | 125 | 1.6 | 180 | 164 | 1.600 | 0.000 | -0.00 | 0.06 |
-| tt | 125 | 1.8 | 160 | 141 | 1.800 | 0.000 | 0.00 | 0.07 |
-| ff | -40 | 1.0 | 1904 | 1063 | 1.000 | 0.000 | 0.00 | 0.00 |
-| ff | -40 | 1.2 | 435 | 292 | 1.200 | 0.000 | 0.00 | 0.00 |
-| ff | -40 | 1.4 | 240 | 173 | 1.400 | 0.000 | 0.00 | 0.00 |
-| ff | -40 | 1.6 | 178 | 130 | 1.600 | 0.000 | -0.00 | 0.00 |
-| ff | -40 | 1.8 | 150 | 108 | 1.800 | 0.000 | 0.00 | 0.01 |
-| ff | 27 | 1.0 | 650 | 501 | 1.000 | 0.000 | 0.00 | 0.00 |
-| ff | 27 | 1.2 | 307 | 244 | 1.200 | 0.000 | 0.00 | 0.00 |
-| ff | 27 | 1.4 | 209 | 167 | 1.400 | 0.000 | 0.00 | 0.00 |
-| ff | 27 | 1.6 | 168 | 132 | 1.600 | 0.000 | 0.00 | 0.01 |
-| ff | 27 | 1.8 | 147 | 113 | 1.800 | 0.000 | 0.00 | 0.01 |
-| ff | 125 | 1.0 | 358 | 357 | 1.000 | 0.000 | -0.00 | 0.30 |
-| ff | 125 | 1.2 | 243 | 224 | 1.200 | 0.000 | 0.00 | 0.39 |
-| ff | 125 | 1.4 | 192 | 169 | 1.400 | 0.000 | 0.00 | 0.50 |
-| ff | 125 | 1.6 | 165 | 140 | 1.600 | 0.000 | 0.00 | 0.65 |
-| ff | 125 | 1.8 | 150 | 122 | 1.800 | 0.000 | -0.00 | 0.84 |
+<!-- crossing points: begin (make crossing) -->
+| process | T (C) | VDDL (V) | lsup_1 rise / fall (ps) | lsup_1 static VDDH / VDDL (nA) | lsup_2 rise / fall (ps) | lsup_2 static VDDH / VDDL (nA) | lsiso_1 rise / fall (ps) | lsiso_1 static VDDH / VDDL (nA) | lsdn_1 rise / fall (ps) | lsdn_1 static VDDH / VDDL (nA) | kit lpflow_lsbuf_lh_isowell_4 rise / fall (ps) | kit lpflow_lsbuf_lh_isowell_4 static VDDH / VDDL (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | -40 | 1.0 | 1173 / 21164 | 0.01 / 0.00 | 1346 / 20760 | 0.01 / 0.00 | 1378 / 21138 | 0.01 / 0.00 | 27353 / 13557 | 0.00 / 0.00 | 295 / 23502 | 0.03 / 0.00 |
+| ss | -40 | 1.2 | 294 / 1120 | 0.01 / 0.00 | 238 / 1149 | 0.01 / 0.00 | 521 / 1130 | 0.01 / 0.00 | 1382 / 847 | 0.00 / 0.00 | 235 / 1001 | 0.02 / 0.00 |
+| ss | -40 | 1.4 | 254 / 527 | 0.01 / 0.00 | 183 / 559 | 0.01 / 0.00 | 484 / 536 | 0.01 / 0.00 | 434 / 317 | 0.00 / 0.00 | 229 / 392 | 0.02 / 0.00 |
+| ss | -40 | 1.6 | 241 / 423 | 0.01 / 0.00 | 165 / 455 | 0.01 / 0.00 | 472 / 433 | 0.01 / 0.00 | 263 / 204 | 0.00 / 0.00 | 226 / 289 | 0.02 / 0.00 |
+| ss | -40 | 1.8 | 234 / 387 | 0.01 / 0.00 | 157 / 420 | 0.01 / 0.00 | 466 / 397 | 0.01 / 0.00 | 203 / 157 | 0.00 / 0.00 | 224 / 253 | 0.02 / 0.00 |
+| ss | 27 | 1.0 | 604 / 2659 | 0.01 / 0.00 | 645 / 2654 | 0.01 / 0.00 | 799 / 2666 | 0.01 / 0.00 | 2959 / 2016 | 0.00 / 0.00 | 282 / 2891 | 0.02 / 0.00 |
+| ss | 27 | 1.2 | 280 / 706 | 0.01 / 0.00 | 229 / 732 | 0.01 / 0.00 | 490 / 715 | 0.01 / 0.00 | 657 / 529 | 0.00 / 0.00 | 238 / 562 | 0.02 / 0.00 |
+| ss | 27 | 1.4 | 243 / 483 | 0.01 / 0.00 | 179 / 510 | 0.01 / 0.00 | 455 / 492 | 0.01 / 0.00 | 339 / 289 | 0.00 / 0.00 | 231 / 333 | 0.02 / 0.00 |
+| ss | 27 | 1.6 | 230 / 417 | 0.01 / 0.00 | 161 / 445 | 0.01 / 0.00 | 443 / 427 | 0.01 / 0.00 | 241 / 205 | 0.00 / 0.00 | 227 / 269 | 0.02 / 0.00 |
+| ss | 27 | 1.8 | 223 / 391 | 0.01 / 0.00 | 152 / 419 | 0.01 / 0.00 | 437 / 401 | 0.01 / 0.00 | 199 / 165 | 0.00 / 0.00 | 225 / 242 | 0.02 / 0.00 |
+| ss | 125 | 1.0 | 442 / 1004 | 0.07 / 0.02 | 450 / 1020 | 0.08 / 0.02 | 622 / 1014 | 0.08 / 0.02 | 779 / 856 | 0.00 / 0.02 | 277 / 892 | 0.11 / 0.00 |
+| ss | 125 | 1.2 | 264 / 557 | 0.07 / 0.02 | 219 / 577 | 0.08 / 0.02 | 456 / 568 | 0.08 / 0.02 | 398 / 415 | 0.00 / 0.03 | 243 / 395 | 0.11 / 0.00 |
+| ss | 125 | 1.4 | 231 / 453 | 0.07 / 0.02 | 174 / 473 | 0.08 / 0.02 | 425 / 463 | 0.08 / 0.02 | 276 / 275 | 0.00 / 0.03 | 234 / 290 | 0.11 / 0.00 |
+| ss | 125 | 1.6 | 218 / 412 | 0.07 / 0.02 | 157 / 433 | 0.08 / 0.02 | 414 / 422 | 0.08 / 0.02 | 222 / 212 | 0.00 / 0.03 | 231 / 249 | 0.11 / 0.00 |
+| ss | 125 | 1.8 | 211 / 392 | 0.07 / 0.02 | 148 / 413 | 0.08 / 0.02 | 408 / 403 | 0.08 / 0.02 | 194 / 177 | 0.00 / 0.03 | 229 / 229 | 0.11 / 0.01 |
+| tt | -40 | 1.0 | 486 / 5254 | 0.01 / 0.00 | 509 / 5237 | 0.01 / 0.00 | 655 / 5259 | 0.01 / 0.00 | 6820 / 3468 | 0.00 / 0.00 | 214 / 5512 | 0.03 / 0.00 |
+| tt | -40 | 1.2 | 237 / 672 | 0.01 / 0.00 | 189 / 694 | 0.01 / 0.00 | 418 / 680 | 0.01 / 0.00 | 727 / 467 | 0.00 / 0.00 | 192 / 573 | 0.03 / 0.00 |
+| tt | -40 | 1.4 | 209 / 403 | 0.01 / 0.00 | 151 / 428 | 0.01 / 0.00 | 393 / 411 | 0.01 / 0.00 | 313 / 228 | -0.00 / 0.00 | 188 / 295 | 0.03 / 0.00 |
+| tt | -40 | 1.6 | 199 / 340 | 0.01 / 0.00 | 138 / 364 | 0.01 / 0.00 | 384 / 347 | 0.01 / 0.00 | 211 / 159 | 0.00 / 0.00 | 185 / 232 | 0.03 / 0.00 |
+| tt | -40 | 1.8 | 195 / 315 | 0.01 / 0.00 | 132 / 341 | 0.01 / 0.00 | 380 / 323 | 0.01 / 0.00 | 171 / 128 | 0.00 / 0.01 | 185 / 207 | 0.03 / 0.00 |
+| tt | 27 | 1.0 | 393 / 1263 | 0.01 / 0.00 | 400 / 1275 | 0.01 / 0.00 | 552 / 1270 | 0.01 / 0.00 | 1266 / 912 | 0.00 / 0.00 | 213 / 1196 | 0.03 / 0.00 |
+| tt | 27 | 1.2 | 228 / 502 | 0.01 / 0.00 | 185 / 522 | 0.01 / 0.00 | 396 / 511 | 0.01 / 0.00 | 428 / 343 | 0.00 / 0.00 | 193 / 391 | 0.03 / 0.00 |
+| tt | 27 | 1.4 | 201 / 375 | 0.01 / 0.00 | 149 / 395 | 0.01 / 0.00 | 372 / 383 | 0.01 / 0.00 | 256 / 212 | 0.00 / 0.00 | 189 / 261 | 0.03 / 0.00 |
+| tt | 27 | 1.6 | 191 / 332 | 0.01 / 0.00 | 135 / 352 | 0.01 / 0.00 | 363 / 340 | 0.01 / 0.00 | 194 / 160 | 0.00 / 0.00 | 187 / 218 | 0.03 / 0.00 |
+| tt | 27 | 1.8 | 186 / 313 | 0.01 / 0.00 | 128 / 333 | 0.01 / 0.00 | 358 / 321 | 0.01 / 0.00 | 165 / 133 | 0.00 / 0.01 | 185 / 199 | 0.03 / 0.00 |
+| tt | 125 | 1.0 | 332 / 682 | 0.13 / 0.03 | 328 / 695 | 0.16 / 0.03 | 480 / 691 | 0.14 / 0.03 | 494 / 515 | 0.00 / 0.04 | 214 / 559 | 0.31 / 0.02 |
+| tt | 125 | 1.2 | 219 / 425 | 0.13 / 0.04 | 180 / 439 | 0.16 / 0.04 | 375 / 434 | 0.14 / 0.04 | 294 / 289 | 0.00 / 0.05 | 197 / 304 | 0.31 / 0.02 |
+| tt | 125 | 1.4 | 194 / 355 | 0.13 / 0.04 | 147 / 370 | 0.16 / 0.04 | 353 / 364 | 0.14 / 0.04 | 218 / 205 | 0.00 / 0.05 | 193 / 235 | 0.31 / 0.03 |
+| tt | 125 | 1.6 | 184 / 326 | 0.13 / 0.04 | 133 / 340 | 0.16 / 0.04 | 344 / 334 | 0.14 / 0.04 | 181 / 164 | 0.00 / 0.06 | 191 / 206 | 0.31 / 0.03 |
+| tt | 125 | 1.8 | 179 / 311 | 0.13 / 0.05 | 126 / 325 | 0.16 / 0.05 | 339 / 320 | 0.14 / 0.05 | 161 / 141 | 0.00 / 0.07 | 191 / 192 | 0.31 / 0.04 |
+| ff | -40 | 1.0 | 298 / 1583 | 0.01 / 0.00 | 285 / 1598 | 0.01 / 0.00 | 440 / 1589 | 0.01 / 0.00 | 1909 / 1069 | 0.00 / 0.00 | 171 / 1536 | 0.03 / 0.00 |
+| ff | -40 | 1.2 | 198 / 446 | 0.01 / 0.00 | 153 / 464 | 0.01 / 0.00 | 347 / 453 | 0.01 / 0.00 | 436 / 293 | 0.00 / 0.00 | 162 / 368 | 0.03 / 0.00 |
+| ff | -40 | 1.4 | 180 / 315 | 0.01 / 0.00 | 129 / 333 | 0.01 / 0.00 | 331 / 322 | 0.01 / 0.00 | 241 / 173 | -0.00 / 0.00 | 160 / 234 | 0.03 / 0.00 |
+| ff | -40 | 1.6 | 173 / 275 | 0.01 / 0.00 | 119 / 294 | 0.01 / 0.00 | 324 / 282 | 0.01 / 0.00 | 178 / 130 | -0.00 / 0.00 | 159 / 194 | 0.03 / 0.00 |
+| ff | -40 | 1.8 | 169 / 259 | 0.01 / 0.00 | 114 / 278 | 0.01 / 0.00 | 321 / 265 | 0.01 / 0.00 | 151 / 108 | 0.00 / 0.01 | 158 / 176 | 0.03 / 0.01 |
+| ff | 27 | 1.0 | 272 / 704 | 0.01 / 0.00 | 257 / 718 | 0.02 / 0.00 | 404 / 710 | 0.01 / 0.00 | 652 / 503 | 0.00 / 0.00 | 173 / 608 | 0.04 / 0.00 |
+| ff | 27 | 1.2 | 192 / 376 | 0.01 / 0.00 | 151 / 391 | 0.02 / 0.00 | 331 / 383 | 0.01 / 0.00 | 308 / 246 | 0.00 / 0.00 | 164 / 290 | 0.04 / 0.00 |
+| ff | 27 | 1.4 | 175 / 301 | 0.01 / 0.00 | 127 / 316 | 0.02 / 0.00 | 315 / 308 | 0.01 / 0.00 | 210 / 168 | 0.00 / 0.00 | 162 / 215 | 0.03 / 0.00 |
+| ff | 27 | 1.6 | 168 / 272 | 0.01 / 0.00 | 118 / 288 | 0.02 / 0.00 | 308 / 279 | 0.01 / 0.00 | 168 / 132 | 0.00 / 0.00 | 161 / 187 | 0.04 / 0.00 |
+| ff | 27 | 1.8 | 164 / 259 | 0.01 / 0.00 | 112 / 274 | 0.02 / 0.00 | 305 / 265 | 0.01 / 0.00 | 147 / 113 | 0.00 / 0.01 | 161 / 173 | 0.03 / 0.01 |
+| ff | 125 | 1.0 | 254 / 491 | 1.09 / 0.26 | 236 / 503 | 1.80 / 0.26 | 378 / 497 | 1.09 / 0.26 | 359 / 359 | 0.00 / 0.30 | 182 / 388 | 4.11 / 0.24 |
+| ff | 125 | 1.2 | 191 / 342 | 1.09 / 0.34 | 152 / 354 | 1.80 / 0.34 | 320 / 350 | 1.09 / 0.34 | 244 / 225 | 0.00 / 0.39 | 173 / 254 | 4.11 / 0.33 |
+| ff | 125 | 1.4 | 175 / 295 | 1.09 / 0.45 | 129 / 307 | 1.80 / 0.45 | 305 / 302 | 1.09 / 0.45 | 193 / 169 | 0.00 / 0.50 | 172 / 210 | 4.11 / 0.44 |
+| ff | 125 | 1.6 | 168 / 274 | 1.09 / 0.59 | 119 / 285 | 1.80 / 0.59 | 299 / 281 | 1.09 / 0.59 | 166 / 140 | 0.00 / 0.65 | 170 / 190 | 4.11 / 0.57 |
+| ff | 125 | 1.8 | 164 / 263 | 1.09 / 0.76 | 114 / 274 | 1.80 / 0.76 | 295 / 270 | 1.09 / 0.76 | 151 / 122 | 0.00 / 0.84 | 170 / 178 | 4.11 / 0.75 |
+<!-- crossing points: end -->
 
 The damaged copy (tests/integration/m3_lsup.rs, and the grader case `weak_pulldown`): the input nfets
 narrowed from 0.65 to 0.42 um. It never flips at ss -40 C and ss 27 C with VDDL 1.0 V
@@ -190,19 +160,22 @@ lsup_2, lsdn_1, lsiso_1, isolo_1 and isohi_1; grader cases in `tests/cases/<cell
 that voltage, inputs swing to it; 1.0 V for the shifters; with `down_shifter` the inputs
 swing to VPWR and the outputs are judged against VDDL; `high_inputs` keeps an isolation
 enable on VPWR; `static_current_limit_na`, required of every shifter lab, caps the
-static current at every sweep point), DRC beside kit rows for
+static current at rest at every sweep point), DRC beside kit rows for
 double-height submissions, and a `contention` check (the sweep above; other labs pass it
 with "not a level shifter").
 
-Static-current limits (`gatelabs crossing` on the references: worst static current from
-either supply over the 45 points; limit ten times that, rounded up to a whole nA):
+Static-current limits: each shifter lab's `static_current_limit_na` is ten times its
+reference's worst static current at rest over the 45 points, rounded up to a whole nA.
+`make crossing` writes this table from its sweep and fails if a lab.toml is off that rule.
 
-| lab | reference worst | at | limit |
-|---|---|---|---|
-| lsup_1 | 1.09 nA | ff 125 C, VDDL 1.8 V | 11 nA |
-| lsup_2 | 1.80 nA | ff 125 C, VDDL 1.8 V | 18 nA |
-| lsdn_1 | 108.55 nA | ss -40 C, VDDL 1.0 V (X still settling: 0.951 of 1.0 V at the end of the hold) | 1086 nA |
-| lsiso_1 | 1.09 nA | ff 125 C, VDDL 1.8 V | 11 nA |
+<!-- crossing limits: begin (make crossing) -->
+| lab | reference's worst (nA) | at | ten times that, rounded up (nA) | limit in lab.toml (nA) |
+|---|---|---|---|---|
+| lsup_1 | 1.09 | ff  125 C VDDL 1.8 V | 11 | 11 |
+| lsup_2 | 1.80 | ff  125 C VDDL 1.8 V | 18 | 18 |
+| lsiso_1 | 1.09 | ff  125 C VDDL 1.8 V | 11 | 11 |
+| lsdn_1 | 0.84 | ff  125 C VDDL 1.8 V | 9 | 9 |
+<!-- crossing limits: end -->
 
 lsup_1 with its cross-coupled loads drawn diode-connected (grader case `diode_loads`)
 flips with full swing everywhere but draws 28-63 uA at rest: it passed contention before

@@ -60,7 +60,7 @@ contention sweep is 45 transient runs).
 | extract | Magic extracts devices, C, and R+C. |
 | lvs | netgen against `cells/lsup_1/lsup_1.cdl`; VDDL is a net of its own: an inverter pfet on VPWR, or a VDDL drop cut off, does not match. |
 | sim | The R+C netlist at tt 27 C (VPWR 1.80 V) and ss 125 C (VPWR 1.60 V) with VDDL = 1.0 V, A switching 0..1.0 V, 2 ns per vector: X at full swing of VPWR (<= 10 %, >= 90 %). |
-| contention | The flip sweep: ss/tt/ff at -40/27/125 C with VDDL 1.0, 1.2, 1.4, 1.6 and 1.8 V into VPWR 1.8 V, A stepping up and back with 30 ns holds. X must reach 90 % of VPWR after A rises and 10 % after it falls, and be there at the end of each hold. Reports the worst flip time; the static current from either supply after each flip must stay within `static_current_limit_na` of lab.toml (ten times the reference's worst). A pull-down too weak to win against the loads fails here, even where `sim` passes, and so do loads that never turn off (drawn diode-connected, say), even where X flips. |
+| contention | The flip sweep: ss/tt/ff at -40/27/125 C with VDDL 1.0, 1.2, 1.4, 1.6 and 1.8 V into VPWR 1.8 V, A stepping up and back, each level a 30 ns hold and then a 30 ns rest. X must reach 90 % of VPWR after A rises and 10 % after it falls, and be there at the end of each hold. Reports the worst flip time; the static current from either supply at the end of each rest, with X settled, must stay within `static_current_limit_na` of lab.toml (ten times the reference's worst). A pull-down too weak to win against the loads fails here, even where `sim` passes, and so do loads that never turn off (drawn diode-connected, say), even where X flips. |
 
 The reference: worst flip 21 ns (falling, ss -40 C, VDDL 1.0 V; 1.1 ns at VDDL 1.2 V),
 every other point under 5.3 ns; static current at most 1.1 nA (ff 125 C).
