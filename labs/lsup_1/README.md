@@ -64,7 +64,7 @@ strip empty in each row (`row=0`, `row=1`). Hints that leave the placement to yo
 | drc_magic, drc_klayout | a third placement: between a row of single-height kit cells below and one above |
 | lvs | VDDL is a net of its own: an inverter pfet on VPWR, or a VDDL drop cut off, does not match |
 | sim | tt 27 C (VPWR 1.80 V) and ss 125 C (VPWR 1.60 V) with VDDL = 1.0 V, A switching 0..1.0 V: X at full swing of VPWR |
-| contention | the flip sweep of docs/labs.md: 45 points, X must flip both ways with full swing at each, and the static current after each flip must stay within `static_current_limit_na` of `lab.toml` (ten times the reference's worst). A pull-down too weak to win against the loads fails here even where `sim` passes, and so do loads that never turn off (drawn diode-connected, say) even where X flips |
+| contention | the flip sweep of docs/labs.md: 45 points, X must flip both ways with full swing at each, and the static current at the end of a 30 ns rest after each flip, with X settled, must stay within `static_current_limit_na` of `lab.toml` (ten times the reference's worst). A pull-down too weak to win against the loads fails here even where `sim` passes, and so do loads that never turn off (drawn diode-connected, say) even where X flips |
 
 The reference: worst flip 21 ns (falling, ss -40 C, VDDL 1.0 V; 1.1 ns at VDDL 1.2 V),
 every other point under 5.3 ns; static current at most 1.1 nA (ff 125 C). This lab takes
