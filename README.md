@@ -46,7 +46,7 @@ Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (si
 measurement behind a report: `charz_corners`, `charz_every_cell`, `grading`, `model_devices`, `model_cells`; `make measure`
 lists them), `make block` (the OpenROAD block), `make temps` (each cell's Liberty at
 every corner), `make skeletons` (each lab's skeleton from its lab.toml and netlist), `make quality` (each lab's
-reference figures for the quality score), `make libs` (those merged per corner into `build/lib/`), `make adders` (the M2 adder bench: our adders beside the kit's, extracted, over
+reference figures for the quality score), `make crossing` (the level shifters' flip sweep tables of docs/m3.md), `make libs` (those merged per corner into `build/lib/`), `make adders` (the M2 adder bench: our adders beside the kit's, extracted, over
 VDD and temperature; writes `docs/m2.md`, `docs/m2/sweep.csv` and plots), `make chains` (every
 ripple-carry chain, 4 and 8 bits, each compared with its committed report), `make blocks-refresh` (the
 committed block reports and the tables of `docs/m2_chains.md` rewritten from a fresh run; no other
