@@ -71,15 +71,24 @@ fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim
 reason = { check = "build", contains = "device MNI (n, gate A, between AB and VGND) has no place in the strips" }
 total = 0.0
 
-# The cross-coupled loads drawn diode-connected (see diode_loads/lsup_1.sym): X still
-# flips both ways with full swing at every sweep point, but the load of the pulled-down
-# side never turns off, so VPWR feeds 28-63 uA at rest, far above the lab's 11 nA limit
-# (once this case passed contention). LVS names the two load nets by Magic's own names,
-# each with its point: the lower-left corners of the QB and Q diffusions of the input
-# nfets (columns at x 2.68 and 1.72, diffusion from y 0.235).
+# The cross-coupled loads drawn diode-connected (see diode_loads/lsup_1.sym). As a source
+# the build refuses it: the loads are not the lab's devices.
+[[case]]
+name = "diode_loads_source"
+submission = "diode_loads"
+fails = ["build"]
+reason = { check = "build", contains = "device MPQ (p, gate QB, between Q and VPWR) has no place in the strips" }
+
+# The same handed in as the GDS the builder makes of it: X still flips both ways with full
+# swing at every sweep point, but the load of the pulled-down side never turns off, so
+# VPWR feeds 28-63 uA at rest, far above the lab's 11 nA limit (once this case passed
+# contention). LVS names the two load nets by Magic's own names, each with its point: the
+# lower-left corners of the QB and Q diffusions of the input nfets (columns at x 2.68 and
+# 1.72, diffusion from y 0.235).
 [[case]]
 name = "diode_loads"
 submission = "diode_loads"
+made = "built"
 fails = ["lvs", "sim", "contention"]
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract"]
 reason = [

@@ -265,5 +265,5 @@ reason = { check = "build", contains = "net A: terminals li1 (0.28 0.34) and li1
 name = "worked_split"
 submission = "worked_split"
 passes = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim", "contention"]
-reason = { check = "lvs", contains = "accepted: device MP (p, gate EN_B, between Y and A): W is 0.62 um in the layout, 0.64 um in the reference, inside its range 0.48..0.96 um" }
+reason = { check = "lvs", contains = "accepted: device MP (p, gate EN_B, between Y and A): total W 0.62 um in the layout, 0.64 um in the reference, inside its range 0.48..0.96 um" }
 total = 8.0

@@ -100,7 +100,7 @@ drc_magic     1.00  clean between kit taps and in the abutment array (with itsel
 drc_klayout   1.00  clean between kit taps and in the abutment array (with itself and beside kit cells)
 extract       1.00  extracted with parasitics: 2 devices, 28 capacitors, 10 resistors
 lvs           1.00  matches tg_1.cdl
-                    accepted: device MP (p, gate EN_B, between Y and A): W is 0.62 um in the layout, 0.64 um in the reference, inside its range 0.48..0.96 um
+                    accepted: device MP (p, gate EN_B, between Y and A): total W 0.62 um in the layout, 0.64 um in the reference, inside its range 0.48..0.96 um
 sim           1.00  all 6 output levels right at tt_027C_1v80 and ss_125C_1v60
 contention    1.00  not a level shifter: nothing to check
 quality      score  beside pass/fail: counts in neither the checks passed nor the score
