@@ -3,7 +3,9 @@
 //! the checks its manifest lists under `fails` and pass those under `passes`; the reference
 //! case passes every check. Every case that fails a check scores 0 in each quality
 //! sub-score, naming the first failing check; the reference scores 1 in each, and its
-//! quality figures, written into build/, equal the lab's committed `quality.toml`.
+//! quality figures, written into build/, equal the lab's committed `quality.toml`; the
+//! reference grades of `grade_quality::CROSS_CHECKED_LABS` are measured again there.
+use crate::grade_quality;
 use crate::grade_support as support;
 
 use gatelabs::grade::quality::{ReferenceFigures, FIGURES_FILE};
@@ -123,6 +125,13 @@ fn every_case_grades_as_its_manifest_says() {
         }
     }
     assert!(failures.is_empty(), "cases graded unlike their manifest:\n{}", failures.join("\n"));
+    // The quality figures of some references measured again with a deck of its own.
+    for ((g, case, _), grade) in jobs.iter().zip(&grades) {
+        let (lab, grader, dir) = &graders[*g];
+        if case.name == "reference" && grade_quality::CROSS_CHECKED_LABS.contains(&lab.as_str()) {
+            grade_quality::check_against_own_measurement(lab, grader, grade, dir);
+        }
+    }
 }
 
 /// The reference's quality: 1 in each sub-score, and its figures, written to

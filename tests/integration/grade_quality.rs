@@ -6,12 +6,13 @@
 //! must be the same edge (output, step, direction) and its delay and energy must agree
 //! within [`DELAY_TOLERANCE`] and [`ENERGY_TOLERANCE`], far inside a factor of 2. The
 //! reference scores 1 against its own figures and less than 1 in each sub-score against
-//! figures one stored step better: `cargo test --release --test integration grade_quality::`.
-use crate::grade_support as support;
+//! figures one stored step better. The references are graded once, by
+//! `grade_cases::every_case_grades_as_its_manifest_says`, which calls
+//! [`check_against_own_measurement`] on the reference grades of [`CROSS_CHECKED_LABS`].
 
 use gatelabs::grade::quality::{assess, ReferenceFigures, DELAY_RESOLUTION_PS, ENERGY_RESOLUTION_FJ, FIGURES_FILE};
 use gatelabs::grade::sim::{quality_corner, HOLD_NS, LOAD_FF, SLEW_PS};
-use gatelabs::grade::Grader;
+use gatelabs::grade::{Grade, Grader};
 use std::fmt::Write;
 use std::path::Path;
 
@@ -170,42 +171,42 @@ fn relative(a: f64, b: f64) -> f64 {
     (a - b).abs() / b.abs()
 }
 
-#[test]
-fn the_graders_worst_delay_and_energy_match_a_measurement_of_its_own() {
-    // A pass gate (energy through its inputs), a mux with rise and fall edges through
-    // inverters, and an up-shifter (inputs and a supply at VDDL).
-    for name in ["tg_1", "mux2i_1", "lsup_1"] {
-        let dir = support::scratch(&format!("quality_{name}"));
-        let grader = support::grader(name, &dir.join("out"));
-        let grade = grader.grade(&support::root().join("cells").join(name)).expect("every tool runs");
-        assert!(grade.passed(), "{name}: the reference passes:\n{}", gatelabs::grade::report::table(&grade));
-        let netlist = grade.check("extract").unwrap().outcome.files[0].clone();
-        let (edges, energy_fj) = measure(&grader, &netlist, &dir.join("own"));
-        let worst = edges.iter().max_by(|a, b| a.delay_ps.total_cmp(&b.delay_ps)).expect("edges");
-        let graded = grade.quality.measured.worst_edge().unwrap();
-        let graded_ps = graded.delay_ps.unwrap();
-        println!("{name}: grader {} {graded_ps:.2} ps, {:.3} fJ; own {worst:?}, {energy_fj:.3} fJ", graded.describe(), grade.quality.measured.energy_fj.unwrap());
-        assert_eq!(edges.len(), grade.quality.measured.edges.len(), "{name}: the same output edges");
-        assert_eq!((worst.output.as_str(), worst.step, worst.rising), (graded.output.as_str(), graded.step, graded.rising), "{name}: the same worst edge");
-        assert!(relative(graded_ps, worst.delay_ps) < DELAY_TOLERANCE, "{name}: grader {graded_ps} ps, own {} ps", worst.delay_ps);
-        let graded_fj = grade.quality.measured.energy_fj.unwrap();
-        assert!(relative(graded_fj, energy_fj) < ENERGY_TOLERANCE, "{name}: grader {graded_fj} fJ, own {energy_fj} fJ");
-        for s in &grade.quality.scores {
-            assert_eq!(s.score, 1.0, "{name}: the reference against its own figures: {}: {}", s.name, s.reason);
-        }
-        // The same measured figures against a reference one stored step better in each:
-        // every sub-score drops below 1 (width by a quarter).
-        let own = grader.reference.clone().expect("the lab's figures");
-        let better = ReferenceFigures {
-            width_sites: own.width_sites - 1,
-            delay_ps: own.delay_ps - DELAY_RESOLUTION_PS,
-            energy_fj: own.energy_fj - ENERGY_RESOLUTION_FJ,
-            ..own.clone()
-        };
-        let quality = assess(&grade.checks, &grade.quality.measured, Some(&better), Path::new(FIGURES_FILE));
-        let scores: Vec<f64> = quality.scores.iter().map(|s| s.score).collect();
-        assert_eq!(scores[0], 0.75, "{name}: one site wider than the reference: {quality:?}");
-        assert!(scores[1] < 1.0 && scores[1] > 0.99, "{name}: 0.1 ps slower than the reference: {quality:?}");
-        assert!(scores[2] < 1.0 && scores[2] > 0.99, "{name}: 0.01 fJ more than the reference: {quality:?}");
+/// The labs whose reference grade is measured again here: a pass gate (energy through its
+/// inputs), a mux with rise and fall edges through inverters, and an up-shifter (inputs and
+/// a supply at VDDL).
+pub const CROSS_CHECKED_LABS: [&str; 3] = ["tg_1", "mux2i_1", "lsup_1"];
+
+/// Checks the reference grade of lab `name` (graded by grade_cases.rs, which calls this for
+/// each of [`CROSS_CHECKED_LABS`] rather than grading the three references a second time)
+/// against this file's own measurement in `dir`.
+pub fn check_against_own_measurement(name: &str, grader: &Grader, grade: &Grade, dir: &Path) {
+    assert!(grade.passed(), "{name}: the reference passes:\n{}", gatelabs::grade::report::table(grade));
+    let netlist = grade.check("extract").unwrap().outcome.files[0].clone();
+    let (edges, energy_fj) = measure(grader, &netlist, &dir.join("own"));
+    let worst = edges.iter().max_by(|a, b| a.delay_ps.total_cmp(&b.delay_ps)).expect("edges");
+    let graded = grade.quality.measured.worst_edge().unwrap();
+    let graded_ps = graded.delay_ps.unwrap();
+    println!("{name}: grader {} {graded_ps:.2} ps, {:.3} fJ; own {worst:?}, {energy_fj:.3} fJ", graded.describe(), grade.quality.measured.energy_fj.unwrap());
+    assert_eq!(edges.len(), grade.quality.measured.edges.len(), "{name}: the same output edges");
+    assert_eq!((worst.output.as_str(), worst.step, worst.rising), (graded.output.as_str(), graded.step, graded.rising), "{name}: the same worst edge");
+    assert!(relative(graded_ps, worst.delay_ps) < DELAY_TOLERANCE, "{name}: grader {graded_ps} ps, own {} ps", worst.delay_ps);
+    let graded_fj = grade.quality.measured.energy_fj.unwrap();
+    assert!(relative(graded_fj, energy_fj) < ENERGY_TOLERANCE, "{name}: grader {graded_fj} fJ, own {energy_fj} fJ");
+    for s in &grade.quality.scores {
+        assert_eq!(s.score, 1.0, "{name}: the reference against its own figures: {}: {}", s.name, s.reason);
     }
+    // The same measured figures against a reference one stored step better in each:
+    // every sub-score drops below 1 (width by a quarter).
+    let own = grader.reference.clone().expect("the lab's figures");
+    let better = ReferenceFigures {
+        width_sites: own.width_sites - 1,
+        delay_ps: own.delay_ps - DELAY_RESOLUTION_PS,
+        energy_fj: own.energy_fj - ENERGY_RESOLUTION_FJ,
+        ..own.clone()
+    };
+    let quality = assess(&grade.checks, &grade.quality.measured, Some(&better), Path::new(FIGURES_FILE));
+    let scores: Vec<f64> = quality.scores.iter().map(|s| s.score).collect();
+    assert_eq!(scores[0], 0.75, "{name}: one site wider than the reference: {quality:?}");
+    assert!(scores[1] < 1.0 && scores[1] > 0.99, "{name}: 0.1 ps slower than the reference: {quality:?}");
+    assert!(scores[2] < 1.0 && scores[2] > 0.99, "{name}: 0.01 fJ more than the reference: {quality:?}");
 }
