@@ -10,7 +10,8 @@ usage: abut_place.py KIT_GDS PLAN_JSON_FILE OUT_GDS
 PLAN_JSON: {"top": name, "cells": [[gds, top], ...] (our cells; any other name is a kit
             cell), "bands": [[{"cell": name, "mirror": bool}, ...], ...]}
 prints: SIGNOFF_RESULT {"top", "rows", "instances", "width_um", "height_um",
-        "frames": {our cell: [width_nm, height_nm]}}
+        "frames": {our cell: [width_nm, height_nm]},
+        "placements": [[cell, x0, y0, x1, y1], ...] (each instance's frame, nm)}
 """
 import json
 import sys
@@ -55,7 +56,7 @@ def main():
 
     top = out.create_cell(plan["top"])
     row = 0
-    instances = 0
+    placements = []
     width = 0
     for band in plan["bands"]:
         rows = max(placed[item["cell"]][2] for item in band)
@@ -71,7 +72,8 @@ def main():
                 flipped = cell_rows == 1 and (row + k) % 2 == 1
                 t = trans(x, (row + k) * KIT_ROW_HEIGHT, box, flipped, item.get("mirror", False))
                 top.insert(db.CellInstArray(cell.cell_index(), t))
-                instances += 1
+                y = (row + k) * KIT_ROW_HEIGHT
+                placements.append([item["cell"], x, y, x + box.width(), y + box.height()])
             x += box.width()
         width = max(width, x)
         row += rows
@@ -79,10 +81,11 @@ def main():
     emit({
         "top": top.name,
         "rows": row,
-        "instances": instances,
+        "instances": len(placements),
         "width_um": round(width * out.dbu, 4),
         "height_um": round(row * KIT_ROW_HEIGHT * out.dbu, 4),
         "frames": {top: [placed[top][1].width(), placed[top][1].height()] for _, top in plan["cells"]},
+        "placements": placements,
     })
 
 

@@ -1,7 +1,8 @@
 """Abutment screen: every side edge of every kit cell against every side edge of our
 cells (and ours against each other), on the edge layers (NPC, implants, threshold
 layers, nwell) with their width and spacing rules; plus the distinct kit edge profiles
-and a small set of kit cells covering all of them, for the full decks to run on.
+and a small set of kit cells covering all of them, for the full decks to run on; plus
+the edge classes of our cells, so the decks need run on one cell of each class only.
 
 A junction is (left cell, the side it shows) | (right cell, the side it shows); a cell
 shows its left side on the right when mirrored. Mirroring the whole junction changes no
@@ -10,12 +11,19 @@ taller than its neighbour meets a stack of neighbours, every other one flipped, 
 Only geometry within a window of the edge takes part; an error counts when the junction
 makes it (it is not in either side alone) and it lies within reach of the edge.
 
+Edge class: our cells with the same rows and, on each side, the same shapes on every
+drawn layer (not only the edge layers) within the class window of the edge (the widest
+reach of the edge layers, nwell spacing) meet any neighbour with the same geometry at
+the edge, so the decks see one junction where they would see the other.
+
 usage: abut_screen.py KIT_GDS SPEC_JSON_FILE
 SPEC_JSON: {"layers": [{"name", "gds": [l, d], "width", "space"}] (nm),
             "row_height": nm, "cells": [[gds, top], ...], "details": path}
+     (the class window is the largest layer reach)
 prints: SIGNOFF_RESULT {"kit_cells", "profiles", "cover", "junctions", "per_cell" (with
 each of our cells' edge shapes: "edges": {side: {layer: [[y0, y1], ...]}}), "own_pairs",
-"failing", "first_failures", ...};
+"failing", "first_failures", "classes": [{"rep", "members"}] (in the given cells'
+order, the first member the representative), ...};
 the full list of failing junctions goes to `details` (JSON).
 """
 import json
@@ -49,6 +57,24 @@ class Cell:
                 t = db.Trans(db.Trans.M90, 0, 0) if side == "L" else db.Trans(-self.width, 0)
                 shown = region.transformed(t) & db.Region(db.Box(-3 * reach, -reach, 3 * reach, box.height() + reach))
                 self.windows[(side, layer["name"])] = shown
+
+    def keyed(self, layout, cell, box, window):
+        """Sets the edge key: rows, and per side every drawn layer's shapes within
+        `window` of the side (side at x = 0, as the windows)."""
+        clip = db.Region(db.Box(-window, -window, window, box.height() + window))
+        sides = []
+        for side in ("L", "R"):
+            t = db.Trans(db.Trans.M90, 0, 0) if side == "L" else db.Trans(-self.width, 0)
+            shapes = []
+            for idx in layout.layer_indexes():
+                region = db.Region(cell.begin_shapes_rec(idx)).merged()
+                near = region.transformed(db.Trans(-box.left, -box.bottom)).transformed(t) & clip
+                if not near.is_empty():
+                    info = layout.get_info(idx)
+                    shapes.append((info.layer, info.datatype, tuple(sorted(str(p) for p in near.each()))))
+            sides.append(tuple(sorted(shapes)))
+        self.edge_key = (self.rows,) + tuple(sides)
+        return self
 
 
 def stacked(region, rows, total_rows, row_height):
@@ -124,6 +150,15 @@ def cover(kit, layers):
     return profiles, chosen
 
 
+def edge_classes(ours):
+    """Our cells grouped by edge key, in the given order; the first of each its
+    representative."""
+    classes = {}
+    for c in ours:
+        classes.setdefault(c.edge_key, []).append(c.name)
+    return [{"rep": members[0], "members": members} for members in classes.values()]
+
+
 def main():
     if len(sys.argv) != 3:
         fail("usage: abut_screen.py KIT_GDS SPEC_JSON_FILE")
@@ -136,6 +171,7 @@ def main():
         layer["reach"] = max(layer["width"], layer["space"])
     layer_names = [layer["name"] for layer in layers]
     row_height = spec["row_height"]
+    window = max(layer["reach"] for layer in layers)
 
     kit_layout = db.Layout()
     try:
@@ -154,7 +190,7 @@ def main():
         box = frame(layout, c)
         if box is None or box.height() % row_height:
             fail("cell %s in %s has no frame a whole number of rows high" % (top, gds))
-        ours.append(Cell(top, layout, c, box, spec))
+        ours.append(Cell(top, layout, c, box, spec).keyed(layout, c, box, window))
 
     npc_cells = sum(1 for c in kit if not c.windows[("L", "npc")].is_empty() or not c.windows[("R", "npc")].is_empty()) if "npc" in layer_names else 0
     profiles, chosen = cover(kit, layers)
@@ -197,6 +233,7 @@ def main():
         "per_cell": per_cell,
         "own_pairs": own_pairs,
         "failing": len(failures),
+        "classes": edge_classes(ours),
         "first_failures": failures[:FIRST_FAILURES],
         "seconds": round(time.time() - start, 2),
     })

@@ -3,16 +3,21 @@
 //! Two steps. A geometric screen (`abut_screen.py`) meets every side edge of every kit
 //! cell and of every given cell with every side edge of every given cell, on the edge
 //! layers of [`tech::EDGE_LAYERS`] with their width and spacing rules; it also finds the
-//! distinct kit edge profiles and a small set of kit cells showing all of them. Then one
-//! layout (`abut_place.py`) holds every ordered pair of given cells (a|b in a row, b|a in
-//! the flipped row above, taps at the ends) and each given cell on both sides of each of
-//! those kit cells, and both decks (Magic drc(full), the kit's KLayout deck) run on it
-//! once. Cells are given as a list, so new cells join by being listed.
+//! distinct kit edge profiles and a small set of kit cells showing all of them, and sorts
+//! the given cells into edge classes (same rows, same shapes on every layer near each
+//! side edge). Then one layout (`abut_place.py`) holds every ordered pair of class
+//! representatives (a|b in a row, b|a in the flipped row above, taps at the ends) and each
+//! representative on both sides of each of those kit cells, and both decks (Magic
+//! drc(full), the kit's KLayout deck) run on it once; their markers are laid on the cells
+//! and pairs they meet ([`super::abut_blame`]). The layout grows with the square of the
+//! class count, the screen with the cell count. Cells are given as a list, so new cells
+//! join by being listed.
+use super::abut_blame::{self, Blame, Instance};
 use super::runner::{gds_with_cell, output_dir, run_python};
 use super::{kit, klayout_drc, magic_drc, DrcReport, Placement, Result, SignoffError};
 use crate::tech::{self, EDGE_LAYERS};
 use serde::{Deserialize, Serialize};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -67,6 +72,14 @@ pub struct JunctionFailure {
     pub errors: Vec<JunctionError>,
 }
 
+/// Our cells with the same edges: the decks run on `rep` for all `members`.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct EdgeClass {
+    pub rep: String,
+    /// In the given order, `rep` first.
+    pub members: Vec<String>,
+}
+
 /// Result of the geometric screen.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Screen {
@@ -83,7 +96,16 @@ pub struct Screen {
     pub own_pairs: BTreeMap<String, usize>,
     pub failing: usize,
     pub first_failures: Vec<JunctionFailure>,
+    /// Edge classes of our cells, in the given order.
+    pub classes: Vec<EdgeClass>,
     pub seconds: f64,
+}
+
+impl Screen {
+    /// The class `cell` belongs to.
+    pub fn class_of(&self, cell: &str) -> Option<&EdgeClass> {
+        self.classes.iter().find(|c| c.members.iter().any(|m| m == cell))
+    }
 }
 
 /// The written pair layout.
@@ -96,9 +118,12 @@ pub struct PairLayout {
     pub instances: usize,
     pub width_um: f64,
     pub height_um: f64,
-    /// Ordered pairs of our cells placed (a|b, each also flipped as b|a above).
+    /// Ordered pairs of class representatives placed (a|b, each also flipped as b|a above).
     #[serde(skip_deserializing)]
     pub own_pairs: usize,
+    /// Our cells placed: one per edge class.
+    #[serde(skip_deserializing)]
+    pub classes: usize,
     /// Kit cells each of our cells was placed on both sides of.
     #[serde(skip_deserializing)]
     pub kit_cells: usize,
@@ -111,6 +136,9 @@ pub struct AbutmentReport {
     pub layout: PairLayout,
     pub magic: DrcReport,
     pub klayout: DrcReport,
+    /// Each deck's markers laid on class representatives and their pairs.
+    pub magic_blame: Blame,
+    pub klayout_blame: Blame,
     pub stage_seconds: Vec<(String, f64)>,
 }
 
@@ -140,13 +168,16 @@ impl AbutmentReport {
             ));
         }
         lines.push(self.pair_matrix());
+        let short = |n: &str| n.trim_start_matches("gatelabs__").to_string();
+        let classes: Vec<String> = s.classes.iter().map(|c| c.members.iter().map(|m| short(m)).collect::<Vec<_>>().join(" ")).collect();
+        lines.push(format!("  {:<28} {} for {} cells: [{}]", "edge classes", s.classes.len(), s.per_cell.len(), classes.join("] [")));
         let l = &self.layout;
         lines.push(format!(
-            "  {:<28} {} own pairs, {} kit cells: {} instances in {} rows, {:.1} x {:.1} um",
-            "pair layout", l.own_pairs, l.kit_cells, l.instances, l.rows, l.width_um, l.height_um
+            "  {:<28} {} classes, {} own pairs, {} kit cells: {} instances in {} rows, {:.1} x {:.1} um",
+            "pair layout", l.classes, l.own_pairs, l.kit_cells, l.instances, l.rows, l.width_um, l.height_um
         ));
-        for (name, d) in [("DRC Magic, pairs", &self.magic), ("DRC KLayout, pairs", &self.klayout)] {
-            let verdict = if d.is_clean() { "clean (0 errors)".to_string() } else { format!("{} errors\n{}", d.total, d.summary()) };
+        for (name, d, blame) in [("DRC Magic, pairs", &self.magic, &self.magic_blame), ("DRC KLayout, pairs", &self.klayout, &self.klayout_blame)] {
+            let verdict = if d.is_clean() { "clean (0 errors)".to_string() } else { format!("{} errors\n{}\n{}", d.total, d.summary(), blame.summary()) };
             lines.push(format!("  {name:<28} {verdict}"));
         }
         let times: Vec<String> = self.stage_seconds.iter().map(|(s, t)| format!("{s} {t:.1}s")).collect();
@@ -236,6 +267,7 @@ struct Placed {
     layout: PairLayout,
     /// Our cells' frames, [width, height] in nm.
     frames: BTreeMap<String, [i64; 2]>,
+    placements: Vec<Instance>,
 }
 
 /// Writes `value` as `dir/name` for a script: a plan for many cells outgrows the
@@ -283,8 +315,9 @@ pub fn kit_array(cell: &AbutCell, picks: &[KitPick], out_gds: &Path) -> Result<P
     })
 }
 
-/// Writes the pair layout of `cells` and the kit cells `picks` to `out_gds`.
-pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path) -> Result<PairLayout> {
+/// Writes the pair layout of `cells` (one per edge class) and the kit cells `picks` to
+/// `out_gds`; also returns every instance's frame.
+pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path) -> Result<(PairLayout, Vec<Instance>)> {
     let tap = item(kit::TAP);
     let mut bands = Vec::new();
     for a in cells {
@@ -298,13 +331,16 @@ pub fn pair_layout(cells: &[AbutCell], picks: &[KitPick], out_gds: &Path) -> Res
         bands.extend([row, above]);
     }
     bands.extend(kit_bands(cells, picks));
-    let mut layout = place_bands(cells, bands, "gatelabs_abutment", out_gds)?.layout;
+    let placed = place_bands(cells, bands, "gatelabs_abutment", out_gds)?;
+    let mut layout = placed.layout;
     layout.own_pairs = cells.len() * cells.len();
+    layout.classes = cells.len();
     layout.kit_cells = picks.len();
-    Ok(layout)
+    Ok((layout, placed.placements))
 }
 
-/// The whole check: screen, pair layout, both decks; tool output under `out`.
+/// The whole check: screen, pair layout of the class representatives, both decks, their
+/// markers laid on cells; tool output under `out`.
 pub fn check_abutment(cells: &[AbutCell], out: &Path) -> Result<AbutmentReport> {
     if cells.is_empty() {
         return Err(SignoffError::tool("abutment", "no cells given"));
@@ -315,7 +351,11 @@ pub fn check_abutment(cells: &[AbutCell], out: &Path) -> Result<AbutmentReport> 
     let screen = screen(cells, out)?;
     timed("screen", t);
     let t = Instant::now();
-    let layout = pair_layout(cells, &screen.cover, &out.join("pairs.gds"))?;
+    let reps: Vec<AbutCell> = cells.iter().filter(|c| screen.classes.iter().any(|k| k.rep == c.top)).cloned().collect();
+    if reps.len() != screen.classes.len() {
+        return Err(SignoffError::tool("abutment", format!("{} classes but {} representatives among the cells", screen.classes.len(), reps.len())));
+    }
+    let (layout, instances) = pair_layout(&reps, &screen.cover, &out.join("pairs.gds"))?;
     timed("layout", t);
     // The two decks read the same GDS and each keeps about one core busy: run them side by side.
     let start = Instant::now();
@@ -333,5 +373,13 @@ pub fn check_abutment(cells: &[AbutCell], out: &Path) -> Result<AbutmentReport> 
     let (klayout, klayout_seconds) = klayout?;
     stage_seconds.push(("Magic".into(), magic_seconds.as_secs_f64()));
     stage_seconds.push(("KLayout, hierarchical (beside Magic)".into(), klayout_seconds.as_secs_f64()));
-    Ok(AbutmentReport { screen, layout, magic, klayout, stage_seconds })
+    let ours: BTreeSet<String> = reps.iter().map(|c| c.top.clone()).collect();
+    let magic_blame = abut_blame::magic(&magic, &instances, &ours)?;
+    let klayout_blame = abut_blame::klayout(&klayout, &layout.top, &instances, &ours)?;
+    for (deck, blame, report) in [("Magic", &magic_blame, &magic), ("KLayout", &klayout_blame, &klayout)] {
+        if blame.total() != report.total {
+            return Err(SignoffError::tool("abutment", format!("{deck}: {} markers laid for {} errors", blame.total(), report.total)));
+        }
+    }
+    Ok(AbutmentReport { screen, layout, magic, klayout, magic_blame, klayout_blame, stage_seconds })
 }

@@ -151,16 +151,30 @@ pub fn parse_lyrdb(xml: &str) -> Result<Vec<RuleViolations>> {
             ))
         })
         .collect();
-    let items = section(xml, "items").unwrap_or_default();
-    let violations = elements(items, "item").map(|item| {
-        let rule = unescape(first(item, "category").unwrap_or_default())
-            .trim_matches('\'')
-            .to_string();
-        let text = descriptions.get(&rule).cloned().unwrap_or_default();
-        let marker = first(item, "value").and_then(value_box);
-        (rule, text, marker)
+    let violations = items(xml).map(|item| {
+        let text = descriptions.get(&item.rule).cloned().unwrap_or_default();
+        (item.rule, text, item.marker)
     });
     Ok(group(violations))
+}
+
+/// One item of a KLayout report database.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LyrdbItem {
+    pub rule: String,
+    /// The cell whose coordinates the marker is in (a hierarchical run reports an error
+    /// inside one subcell in that subcell).
+    pub cell: String,
+    pub marker: Option<Rect>,
+}
+
+/// Every item of a KLayout report database (lyrdb XML).
+pub fn items(xml: &str) -> impl Iterator<Item = LyrdbItem> + '_ {
+    elements(section(xml, "items").unwrap_or_default(), "item").map(|item| LyrdbItem {
+        rule: unescape(first(item, "category").unwrap_or_default()).trim_matches('\'').to_string(),
+        cell: unescape(first(item, "cell").unwrap_or_default()),
+        marker: first(item, "value").and_then(value_box),
+    })
 }
 
 /// Text between the first `<tag>` and its matching last `</tag>` (for top-level sections).

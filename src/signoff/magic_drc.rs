@@ -14,21 +14,7 @@ pub fn magic_drc(gds: &Path, top: &str, out_dir: &Path) -> Result<DrcReport> {
         &[("gds", gds.to_str().unwrap_or_default()), ("top", top)],
         &dir,
     )?;
-    let mut violations = Vec::new();
-    for record in records(&run.stdout).filter(|r| r.first() == Some(&"box")) {
-        let [_, why, x1, y1, x2, y2] = record[..] else {
-            return Err(SignoffError::tool(
-                "magic",
-                format!("bad DRC record {record:?}"),
-            ));
-        };
-        let number = |s: &str| {
-            s.parse::<f64>()
-                .map_err(|_| SignoffError::tool("magic", format!("bad number {s}")))
-        };
-        let marker = Rect::new(number(x1)?, number(y1)?, number(x2)?, number(y2)?);
-        violations.push((rule_name(why), why.to_string(), Some(marker)));
-    }
+    let violations = markers(&run.stdout)?.into_iter().map(|(rule, why, marker)| (rule, why, Some(marker)));
     let rules = group(violations);
     Ok(DrcReport {
         deck: Deck::MagicFull,
@@ -40,6 +26,19 @@ pub fn magic_drc(gds: &Path, top: &str, out_dir: &Path) -> Result<DrcReport> {
         stages: stages(&run.stdout),
         seconds: run.seconds,
     })
+}
+
+/// Every marker a Magic DRC run printed (stdout or its log): rule, Magic's text, box in um.
+pub fn markers(output: &str) -> Result<Vec<(String, String, Rect)>> {
+    let mut found = Vec::new();
+    for record in records(output).filter(|r| r.first() == Some(&"box")) {
+        let [_, why, x1, y1, x2, y2] = record[..] else {
+            return Err(SignoffError::tool("magic", format!("bad DRC record {record:?}")));
+        };
+        let number = |s: &str| s.parse::<f64>().map_err(|_| SignoffError::tool("magic", format!("bad number {s}")));
+        found.push((rule_name(why), why.to_string(), Rect::new(number(x1)?, number(y1)?, number(x2)?, number(y2)?)));
+    }
+    Ok(found)
 }
 
 /// The rule id Magic puts in parentheses at the end of its text, e.g. `(met1.2)`.

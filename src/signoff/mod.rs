@@ -9,6 +9,7 @@ mod error;
 mod runner;
 
 pub mod abut;
+pub mod abut_blame;
 pub mod cell;
 pub mod drc;
 pub mod extract;

@@ -1,13 +1,16 @@
 //! Slow tool tests of the abutment check (`cargo test --release --test integration signoff_abut::`): every cell in
 //! cells/ with each other and with kit cells showing every kit edge profile, clean in the
-//! screen and both decks; a copy with its NPC band back on its gate contacts is caught.
+//! screen and both decks (run on one cell per edge class); a copy with its NPC band back on
+//! its gate contacts forms its own class and is caught, its errors laid on it alone.
 use gatelabs::build::CellSources;
-use gatelabs::layout::Layout;
+use gatelabs::layout::{self as cell_layout, Layout, Shape};
 use gatelabs::signoff::{self, check_abutment, edit_gds, AbutCell, Edit, Rect};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
 
 const DAMAGED: &str = "mux2i_1";
+/// A cell wide enough for a change more than the class window in from both side edges.
+const WIDE: &str = "fa28_1";
 /// Beside the damaged cell, the damaged run keeps these two: enough to show the fault is
 /// caught against the kit and against our own cells while other cells stay clean; the clean
 /// run above covers every cell.
@@ -58,7 +61,15 @@ fn every_cell_abuts_the_others_and_every_kit_edge_profile() {
     assert_eq!(s.own_pairs.len(), cells.len() * cells.len());
     assert!(!s.cover.is_empty() && s.cover.len() < s.kit_cells);
     assert!(s.profiles["npc"] > 1, "{:?}", s.profiles);
-    assert_eq!(report.layout.own_pairs, cells.len() * cells.len());
+    // Every cell in exactly one class; the decks place one cell per class.
+    let mut members: Vec<&String> = s.classes.iter().flat_map(|c| &c.members).collect();
+    members.sort();
+    let mut names: Vec<&String> = cells.iter().map(|c| &c.top).collect();
+    names.sort();
+    assert_eq!(members, names);
+    assert!(s.classes.iter().all(|c| c.members[0] == c.rep));
+    assert_eq!(report.layout.classes, s.classes.len());
+    assert_eq!(report.layout.own_pairs, s.classes.len() * s.classes.len());
     assert_eq!(report.layout.kit_cells, s.cover.len());
     assert!(report.passed(), "{}", report.summary());
 }
@@ -104,6 +115,16 @@ fn an_npc_band_back_on_its_gate_contacts_is_caught() {
         }
     }
     assert!(report.klayout.count("npc.1") > 0, "{}", report.klayout.summary());
+    // Its new edge makes it a class of its own, so the decks place it, and each deck's
+    // errors are laid on it or on its pairs, never on another cell alone.
+    let class = report.screen.class_of(&layout.name).unwrap();
+    assert_eq!(class.members, [layout.name.clone()], "{:?}", report.screen.classes);
+    for blame in [&report.magic_blame, &report.klayout_blame] {
+        assert_eq!(blame.other, 0, "{}", blame.summary());
+        assert!(blame.cells.keys().all(|c| *c == layout.name), "{}", blame.summary());
+        assert!(blame.pairs.keys().all(|p| p.split('|').any(|c| c == layout.name)), "{}", blame.summary());
+    }
+    assert!(report.klayout_blame.cells[&layout.name]["npc.1"] > 0, "{}", report.klayout_blame.summary());
 }
 
 #[test]
@@ -124,4 +145,29 @@ fn an_lvtn_shape_at_a_side_edge_fails_the_screen() {
     assert_eq!(stats.kit_failing, 0, "the kit draws no lvtn: {stats:?}");
     let errors: Vec<_> = screen.first_failures.iter().flat_map(|f| &f.errors).collect();
     assert!(!errors.is_empty() && errors.iter().all(|e| e.layer == "lvtn" && e.rule == "space"), "{errors:?}");
+}
+
+#[test]
+fn a_copy_changed_only_away_from_its_side_edges_joins_the_class_and_one_changed_at_an_edge_does_not() {
+    // The class window reaches the nwell spacing (1.27 um) in from each side edge.
+    let dir = signoff::build_dir("test").join("abut_classes");
+    let (cells, layout) = built_cells(&dir.join("cells"), WIDE);
+    let layout = layout.unwrap();
+    let original = cells.into_iter().find(|c| c.top == layout.name).unwrap();
+    let mid = layout.width / 2;
+    assert!(mid - 150 > 1270 + 500, "{WIDE} is {} nm wide, too narrow for an interior change", layout.width);
+    let copy = |suffix: &str, rect: cell_layout::Rect| {
+        let mut changed = layout.clone();
+        changed.name = format!("{}_{suffix}", layout.name);
+        changed.shapes.push(Shape { layer: Layer::Met2, rect, net: None });
+        let gds = dir.join(format!("{}.gds", changed.name));
+        std::fs::write(&gds, gatelabs::write::gds::to_bytes(&changed).unwrap()).unwrap();
+        AbutCell { gds, top: changed.name }
+    };
+    let inside = copy("inside", cell_layout::Rect::new(mid - 150, 1200, mid + 150, 1500));
+    let at_edge = copy("at_edge", cell_layout::Rect::new(500, 1200, 800, 1500));
+    let screen = gatelabs::signoff::abut::screen(&[original.clone(), inside.clone(), at_edge.clone()], &dir).unwrap();
+    assert_eq!(screen.class_of(&inside.top).unwrap().rep, original.top, "{:?}", screen.classes);
+    assert_eq!(screen.class_of(&at_edge.top).unwrap().members, [at_edge.top.clone()], "{:?}", screen.classes);
+    assert_eq!(screen.classes.len(), 2, "{:?}", screen.classes);
 }

@@ -202,7 +202,8 @@ hvtp, nwell) is a full-width band at the heights most kit cells show there (NPC 
 um, whatever the height of a cell's gate contacts); other shapes on those layers, and lvtn,
 stay back from the side edges (`tech::EDGE_LAYERS`). `gatelabs signoff` proves it: a screen
 of every side edge of the 442 kit cells against each of ours, then every ordered pair of our
-cells and each cell beside a kit cell of every distinct kit edge profile, in one layout
-through both decks (docs/signoff.md). The double-height template of the domain-crossing labs (ground on both outer rails, high
+cells' edge classes (cells alike on every layer near both side edges) and each class beside a kit
+cell of every distinct kit edge profile, in one layout through both decks, each marker laid on the
+cell or pair it meets (docs/signoff.md). The double-height template of the domain-crossing labs (ground on both outer rails, high
 supply in the middle, VDDL on met2, own SITE `gatelabs_dbl`) is in `src/tech.rs`; the
 VDDL well island, its tap and the met2 drops are drawn by `src/domain.rs`.

@@ -83,6 +83,20 @@ sign-off: all 5 cells pass, abutment included
    pairs in 10 rows); then for each of the 22 kit cells K a band `tap | C | K | C | tap | ...`
    over all our cells C (single-height bands twice, once flipped): 1074 instances in 54 rows,
    74.5 x 146.9 um. Magic drc(full) and the kit deck (feol, beol, offgrid) run once each on it.
+4. **Edge classes** (`abut_screen.py`, `src/signoff/abut.rs`): our cells with the same rows
+   and, on each side, the same shapes on every drawn layer (diff, poly, li, contacts, metals,
+   implants, wells, not only the edge layers) within 1.27 um (the nwell spacing, the widest
+   reach of the edge layers) of the edge are one class, and step 3 places only the first cell
+   of each class, so its size grows with the square of the class count; the screen still
+   meets every cell with every cell and every kit cell. Each deck's markers are then laid on
+   the instance frames they meet (`src/signoff/abut_blame.rs`): on one of our cells (alone,
+   beside a tap or a kit cell) they are that cell's, on two of ours that pair's (left|right),
+   and their count must equal the deck's total. With today's 16 cells every cell is a class
+   of its own: their side edges differ within 0.2 um of the edge on diff, licon, li and met1
+   (the shared diffusion-contact columns), so no pair could be dropped without dropping a
+   junction the decks check. On the edge layers alone there are only 2 classes (single and
+   double height); classing on those would leave the diff/li/met1 junctions of most pairs to
+   no check, which is why the key takes every layer.
 
 Before the template rule (`tech::EDGE_LAYERS`), the check on the cells as they were (NPC
 centred on each cell's gate contacts; its layout then had one pair per row, 94 rows):
