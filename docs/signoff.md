@@ -131,7 +131,12 @@ Times (machine shared with other jobs): screen 2.4-4.2 s, layout 0.2-0.4 s, Magi
 KLayout 5.6-10.6 s per check (up to 8.8 / 15.7 / 17.0 s when the machine was busiest), so
 13-25 s per check. `tests/integration/signoff_abut.rs` (clean check, damaged-NPC check, lvtn screen)
 took 42.0 s pinned to two cores (`taskset -c 0,1`): that is what it adds to CI. The
-screen grows with (our cells) x 442, the pair rows with (our cells)^2 in 2 x (our cells) rows.
+screen grows with (our cells) x 442, the pair rows with (edge classes)^2 in 2 x (edge classes) rows.
+With 16 cells (16 classes: 256 own pairs, 22 kit cells, 7676 instances in 148 rows, 305.0 x
+402.6 um) the clean check took screen 18.4-22.7 s, Magic 136.9-181.9 s, KLayout 112.4-134.2 s
+(beside Magic), and the module 186.5-245.2 s pinned to two cores (`taskset -c 6,7`, load
+about 10 on 8 cores): the same layout before and after classing, so the spread is the
+machine's.
 
 ## In the grader
 
