@@ -1,13 +1,16 @@
 #!/usr/bin/env bash
 # The project's test command (README, .ci/run): unit and property tests, then the
 # tool-driven integration tests (sign-off, damaged copies, grader cases, views), then the
-# OpenROAD block. Every stage prints its wall time so slow stages show up in CI logs.
+# OpenROAD block. Every stage prints its wall time, each integration test its own
+# (scripts/test-times.sh) and the run its total, so slow stages and tests show up in CI logs
+# (docs/bench/ci.md reads them).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 . scripts/toolchain.sh
 # Every run ends by printing the goals not yet met, whether the stages passed or not.
 print_unmet() {
   local rc=$?
+  echo "=== all stages took $SECONDS s$([ "$rc" = 0 ] || echo " (exit $rc)")"
   echo "=== figures not yet met (docs/unmet.md)"
   cat docs/unmet.md
   exit $rc
@@ -22,7 +25,7 @@ stage() {
 }
 stage "build" cargo build --release --all-targets --quiet
 stage "unit and property tests" cargo test --release --lib
-stage "integration tests (tools)" cargo test --release --test integration
+stage "integration tests (tools)" bash scripts/test-times.sh --release --test integration
 stage "build every cell, merge the Liberty files" make --no-print-directory cells libs
 # The block flows are single-threaded for most of their run (ORFS stages, Magic, KLayout,
 # netgen), so they run BLOCK_JOBS at a time (default 2, longest first); each one's log is

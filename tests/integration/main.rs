@@ -12,6 +12,7 @@ mod charz_inv;
 mod charz_support;
 mod charz_units;
 mod ci_scope;
+mod ci_times;
 mod docs_format;
 mod docs_labs;
 mod docs_unmet;

@@ -29,7 +29,8 @@ grader cases; under `CI=true` a test that sees either fails instead
 and `.lef`, and every lab under `labs/` its grader cases in `tests/cases/<lab>/cases.toml`:
 one that lacks them fails the suite.
 
-`make test` prints each stage's wall time. CI gives it 60 minutes on as few as two cores. To
+`make test` prints each stage's wall time and each integration test's (docs/bench/ci.md: the
+cost per stage and per added cell). CI gives it 60 minutes on as few as two cores. To
 keep within that, the integration tests are one binary (`tests/integration/`, one module per
 topic; `cargo test --release --test integration grade_cases::` runs one), the grader cases of
 every lab share one parallel pool, KLayout checks a submission's placements in one process
