@@ -43,7 +43,7 @@ Each module's tests' wall times summed (two threads, so the stage's share is hal
 | module | tests | seconds | scales with |
 |---|---:|---:|---|
 | views_libs | 11 | 1205.5 | every cell: the shared fixture characterizes each cell at the datasheet corners (640.0 s in the test that built it), one arc per cell re-simulated (538.9 s, part of it waiting on that fixture) |
-| grade_quality | 1 | 990.6 | fixed: the references of tg_1, mux2i_1, lsup_1 |
+| grade_quality | 1 | 990.6 | fixed: the references of tg_1, mux2i_1, lsup_1, graded a second time (since 4e97dc0 its measurement runs on grade_cases's reference grades instead: no grading of its own) |
 | grade_cases | 2 | 947.2 | every grader case of every lab: 123 cases in 16 labs, 7.70 s a case, 59.2 s a lab |
 | m3_lsup | 5 | 275.1 | fixed: lsup_1, lsdn_1 |
 | signoff_abut | 3 | 274.2 | every ordered pair of cells and each cell beside the kit's edge profiles (every_cell_abuts: 241.4 s) |
