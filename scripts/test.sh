@@ -41,10 +41,8 @@ blocks() {
   add() { names+=("$1"); shift; cmds+=("$* --nproc $share"); }
   add "4-bit chains damaged: kit chain with swapped sums, our first chain cell with a moved LEF pin (must be rejected)" \
     bash blocks/chains/run.sh damaged
-  local cell
-  for cell in $(bash blocks/chains/run.sh names); do
-    add "4-bit ripple-carry chain of $cell (OpenROAD, sign-off, STA, post-route ngspice)" bash blocks/chains/run.sh test --cell "$cell"
-  done
+  add "4-bit ripple-carry chains of every full-adder cell in one block (OpenROAD, sign-off, STA, post-route ngspice)" \
+    bash blocks/chains/run.sh test
   add "allcells block, our cells abutting each other" bash blocks/allcells/run.sh abutted
   add "domains block (M3 cells, VDDL strap) and its VDDL-VPWR short (must be rejected)" bash blocks/domains/run.sh test
   add "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real

@@ -1,22 +1,29 @@
 #!/usr/bin/env python3
-"""Ripple-carry chains: an n-bit adder of one full-adder cell (pins A B CIN SUM COUT), placed and
-routed by OpenROAD (ORFS, sky130hd), signed off, timed and simulated after routing.
+"""Ripple-carry chains: n-bit adders of full-adder cells (pins A B CIN SUM COUT), every chain of one
+width placed and routed side by side in one OpenROAD block (ORFS, sky130hd), signed off once, then
+timed and simulated after routing chain by chain.
 
-A block is `ripple<n>_<cell>` from one line of chains.txt (`<cell> <bits>...`). Per block:
-  1. structural netlist A0..A<n-1>, B0.., CIN -> S0..S<n-1>, COUT (bit i's COUT is bit i+1's CIN);
+A chain is `ripple<n>_<cell>` from one line of chains.txt (`<cell> <bits>...`); the block of every
+n-bit chain is `ripple<n>_chains`. Per block:
+  1. structural netlist: per chain, ports <cell>_A0..A<n-1>, <cell>_B.., <cell>_CIN -> <cell>_S0..,
+     <cell>_COUT (bit i's COUT is bit i+1's CIN), each chain with its own ports;
   2. ORFS place and route with the kit's tap and fill cells; sign-off of the merged 6_final.gds
      (Magic drc(full), kit KLayout deck, netgen LVS against the powered netlist) - blocks/common;
-  3. OpenSTA from Liberty with OpenRCX's SPEF at tt and ss: CIN -> COUT and worst input -> S<n-1>;
-  4. Magic RC extraction of the flat routed block; ngspice at tt 27 C 1.8 V and ss 125 C 1.6 V (model
-     lines from `gatelabs spice-models`): the carry-propagate vector (A xor B all ones, CIN rising
-     then falling) and 50 random vector pairs; every output at the end of every vector checked
-     against the Verilog model (iverilog on the same structural netlist with the cell's model);
-     CIN -> COUT delay and energy per addition measured.
-  5. report.txt and timing_<corner>.rpt in the block's work folder (build/blocks/chains/<block>/),
-     compared with the committed copies in blocks/chains/<block>/ (blocks/common/compare_reports.py
+  3. one OpenSTA session per corner from Liberty with OpenRCX's SPEF at tt and ss: per chain,
+     CIN -> COUT and worst input -> S<n-1>;
+  4. Magic RC extraction of the flat routed block, split into each chain's part (split_netlist);
+     per chain, ngspice at tt 27 C 1.8 V and ss 125 C 1.6 V (model lines from `gatelabs
+     spice-models`): the carry-propagate vector (A xor B all ones, CIN rising then falling) and 50
+     random vector pairs; every output at the end of every vector checked against the Verilog
+     model (iverilog on the chain's structural netlist with the cell's model); CIN -> COUT delay
+     and energy per addition measured.
+  5. per chain, report.txt and timing_<corner>.rpt in build/blocks/chains/ripple<n>_chains/<chain>/,
+     compared with the committed copies in blocks/chains/<chain>/ (blocks/common/compare_reports.py
      states the tolerances); --refresh replaces the committed copies instead (make blocks-refresh).
+     The block's sign-off checks are in every chain's list: a fault there fails every chain.
 Exit 0 on PASS, 1 on FAIL, 3 when a tool had to be stopped (no verdict); last line `RESULT: ...`.
-With --damage the roles flip (exit 0 only if the damaged copy is rejected):
+With --damage the roles flip (exit 0 only if the damaged copy is rejected), and each damaged chain
+is a block of its own, so that its verdict rests on its own fault alone:
   --damage sum-swap   the netlist given to ORFS swaps S1 and S2: the layout signs off against its
                       own netlist, and only the post-route simulation against the model can see it;
   --damage lef        (our cells) the cell's LEF SUM pin moved off its shape, as for allcells: a
@@ -103,7 +110,13 @@ def block_name(cell, bits, buffer=None):
 class Cell:
     """Views of the full-adder cell: kit cells come from the kit; ours from the repository."""
 
-    def __init__(self, root, cell, buffer=None):
+    def __init__(self, root, cell, bits, buffer=None):
+        self.bits = bits
+        self.id = block_name(cell, bits, buffer)
+        # its ports and instances in a block of several chains: fa_1_A0, fa16_1_buf4_u3, ...
+        self.prefix = self.id[len(f"ripple{bits}_"):] + "_"
+        self.ins = [f"A{i}" for i in range(bits)] + [f"B{i}" for i in range(bits)] + ["CIN"]
+        self.outs = [f"S{i}" for i in range(bits)] + ["COUT"]
         self.kit = cell.startswith(KIT)
         self.master = cell if self.kit else OURS + cell
         self.name = cell
@@ -150,29 +163,47 @@ class Cell:
 # ---------------------------------------------------------------------------------------------
 # netlist, constraints
 # ---------------------------------------------------------------------------------------------
-def chain_netlist(design, master, bits, sum_swap=False, buffer=None):
+def chain_netlist(design, master, bits, sum_swap=False, buffer=None, prefix=""):
     """Structural ripple-carry adder; buffer (master, k) drives the carry after every k bits (not
-    COUT); with sum_swap the S1/S2 wires are exchanged (damaged copy)."""
+    COUT); with sum_swap the S1/S2 wires are exchanged (damaged copy). Returns (module text, inputs,
+    outputs), the ports without the prefix; the module's ports, wires and instances carry it."""
     ins = [f"A{i}" for i in range(bits)] + [f"B{i}" for i in range(bits)] + ["CIN"]
     outs = [f"S{i}" for i in range(bits)] + ["COUT"]
-    sums = [f"S{i}" for i in range(bits)]
+    body = chain_body(master, bits, sum_swap, buffer, prefix)
+    v = [f"// generated by blocks/chains/flow.py: {bits}-bit ripple-carry adder of {master}",
+         f"module {design} ({', '.join(prefix + p for p in ins + outs)});"] + body + ["endmodule"]
+    return "\n".join(v) + "\n", ins, outs
+
+
+def chain_body(master, bits, sum_swap, buffer, prefix):
+    """Declarations and instances of one chain, every name prefixed (one chain among others)."""
+    ins = [f"{prefix}A{i}" for i in range(bits)] + [f"{prefix}B{i}" for i in range(bits)] + [f"{prefix}CIN"]
+    outs = [f"{prefix}S{i}" for i in range(bits)] + [f"{prefix}COUT"]
+    sums = outs[:bits]
     if sum_swap:
         sums[1], sums[2] = sums[2], sums[1]
-    v = [f"// generated by blocks/chains/flow.py: {bits}-bit ripple-carry adder of {master}",
-         f"module {design} ({', '.join(ins + outs)});",
-         "  input " + ", ".join(ins) + ";", "  output " + ", ".join(outs) + ";"]
+    v = ["  input " + ", ".join(ins) + ";", "  output " + ", ".join(outs) + ";"]
     if bits > 1:
-        v.append("  wire " + ", ".join(f"c{i}" for i in range(1, bits)) + ";")
+        v.append("  wire " + ", ".join(f"{prefix}c{i}" for i in range(1, bits)) + ";")
     for i in range(bits):
-        cin = "CIN" if i == 0 else f"c{i}"
-        cout = "COUT" if i == bits - 1 else f"c{i + 1}"
+        cin = f"{prefix}CIN" if i == 0 else f"{prefix}c{i}"
+        cout = f"{prefix}COUT" if i == bits - 1 else f"{prefix}c{i + 1}"
         if buffer and i < bits - 1 and (i + 1) % buffer[1] == 0:
             v.append(f"  wire {cout}_unbuffered;")
-            v.append(f"  {buffer[0]} ubuf{i + 1} (.A({cout}_unbuffered), .X({cout}));")
+            v.append(f"  {buffer[0]} {prefix}ubuf{i + 1} (.A({cout}_unbuffered), .X({cout}));")
             cout += "_unbuffered"
-        v.append(f"  {master} u{i} (.A(A{i}), .B(B{i}), .CIN({cin}), .SUM({sums[i]}), .COUT({cout}));")
-    v.append("endmodule")
-    return "\n".join(v) + "\n", ins, outs
+        v.append(f"  {master} {prefix}u{i} (.A({prefix}A{i}), .B({prefix}B{i}), .CIN({cin}), "
+                 f".SUM({sums[i]}), .COUT({cout}));")
+    return v
+
+
+def group_netlist(design, chains, damage):
+    """One module holding every chain side by side, each with its own ports (chain.prefix)."""
+    lines = [f"// generated by blocks/chains/flow.py: {len(chains)} ripple-carry adders side by side",
+             f"module {design} (" + ", ".join(c.prefix + p for c in chains for p in c.ins + c.outs) + ");"]
+    for c in chains:
+        lines += chain_body(c.master, c.bits, damage == "sum-swap", c.buffer, c.prefix)
+    return "\n".join(lines + ["endmodule"]) + "\n"
 
 
 def write_sdc(path, design):
@@ -190,20 +221,23 @@ set_load {LOAD_PF} [all_outputs]
 # ---------------------------------------------------------------------------------------------
 # OpenSTA
 # ---------------------------------------------------------------------------------------------
-def sta(work, design, res, cell, corner, bits):
-    """CIN -> COUT (rise, fall) and worst input -> S<n-1> arrival times, ns."""
+def sta(work, design, res, chains, corner):
+    """One OpenSTA session per corner for every chain of the block: per chain id, CIN -> COUT
+    (rise, fall) and worst input -> S<n-1> arrival times, ns, and its part of the report."""
     so = f"{work}/signoff"
-    libs = [f"{KIT_LIB_DIR}/{corner.kit_lib}"] + ([] if cell.kit else [cell.lib(corner)])
-    last = f"S{bits - 1}"
+    libs = [f"{KIT_LIB_DIR}/{corner.kit_lib}"] + list(dict.fromkeys(c.lib(corner) for c in chains if not c.kit))
     tcl = "".join(f"read_liberty {lib}\n" for lib in libs) + f"""read_verilog {res}/6_final.v
 link_design {design}
-read_sdc {so}/../{design}.sdc
+read_sdc {work}/{design}.sdc
 read_spef {res}/6_final.spef
-puts "==== {design} at {corner.name}: {' + '.join(os.path.basename(lib) for lib in libs)}, SPEF from OpenRCX ===="
+"""
+    for c in chains:
+        last = f"{c.prefix}S{c.bits - 1}"
+        tcl += f"""puts "==== {c.id} in {design} at {corner.name}: {' + '.join(os.path.basename(lib) for lib in libs)}, SPEF from OpenRCX ===="
 puts "@@@@ CIN rise -> COUT"
-report_checks -rise_from [get_ports CIN] -to [get_ports COUT] -path_delay max -digits 4
+report_checks -rise_from [get_ports {c.prefix}CIN] -to [get_ports {c.prefix}COUT] -path_delay max -digits 4
 puts "@@@@ CIN fall -> COUT"
-report_checks -fall_from [get_ports CIN] -to [get_ports COUT] -path_delay max -digits 4
+report_checks -fall_from [get_ports {c.prefix}CIN] -to [get_ports {c.prefix}COUT] -path_delay max -digits 4
 puts "@@@@ worst -> {last}"
 report_checks -to [get_ports {last}] -path_delay max -fields {{input_pins}} -digits 4
 puts "==== end ===="
@@ -211,20 +245,26 @@ puts "==== end ===="
     path = f"{so}/sta_{corner.name}.tcl"
     open(path, "w").write(tcl)
     logf = f"{work}/logs/sta_{corner.name}.log"
-    run(f"opensta {corner.name}", ["sta", "-no_splash", "-exit", path], logf)
+    run(f"opensta {corner.name} ({len(chains)} chains)", ["sta", "-no_splash", "-exit", path], logf)
     txt = open(logf, errors="replace").read()
-    body = re.search(r"^==== .*?^==== end ====$", txt, re.M | re.S)
     errs = [ln for ln in txt.splitlines() if ln.startswith("Error") or "[ERROR" in ln]
-    result = {"report": body.group(0) if body else "", "errors": errs}
-    for key, head in (("cin_cout_rise", "@@@@ CIN rise"), ("cin_cout_fall", "@@@@ CIN fall"),
-                      ("worst_last", "@@@@ worst")):
-        sect = txt.split(head, 1)[1] if head in txt else ""
-        sect = sect.split("@@@@", 1)[0].split("==== end", 1)[0]
-        arr = re.search(r"^\s*([-\d.]+)\s+data arrival time", sect, re.M)
-        start = re.search(r"^Startpoint:\s+(\S+)", sect, re.M)
-        result[key] = float(arr.group(1)) if arr else None
-        result[key + "_from"] = start.group(1) if start else None
-    return result
+    found = {}
+    for c in chains:
+        body = re.search(r"^==== %s in .*?^==== end ====$" % re.escape(c.id), txt, re.M | re.S)
+        part = body.group(0) if body else ""
+        result = {"report": part, "errors": errs}
+        for key, head in (("cin_cout_rise", "@@@@ CIN rise"), ("cin_cout_fall", "@@@@ CIN fall"),
+                          ("worst_last", "@@@@ worst")):
+            sect = part.split(head, 1)[1] if head in part else ""
+            sect = sect.split("@@@@", 1)[0].split("==== end", 1)[0]
+            arr = re.search(r"^\s*([-\d.]+)\s+data arrival time", sect, re.M)
+            start = re.search(r"^Startpoint:\s+(\S+)", sect, re.M)
+            result[key] = float(arr.group(1)) if arr else None
+            # the chain's own port name, as the report of a chain alone would give it
+            result[key + "_from"] = start.group(1)[len(c.prefix):] if start and \
+                start.group(1).startswith(c.prefix) else start.group(1) if start else None
+        found[c.id] = result
+    return found
 
 
 # ---------------------------------------------------------------------------------------------
@@ -313,6 +353,118 @@ def subckt_ports(spice, name):
     return m.group(1).replace("\n+", " ").split() if m else None
 
 
+def split_netlist(spice, top, chains, out_of):
+    """Each chain's part of the flat extracted block `top` in `spice`, written to out_of(chain) as
+    subckt <chain id>_flat with the chain's own port names and the block's supply ports: the
+    devices and resistors connected to the chain's ports through anything but a supply, the
+    capacitors touching them, and every element between supplies only (the supply network). A capacitor to a node of another chain or of no chain goes to ground
+    instead: the chain is simulated with every other chain at rest, where that node holds still.
+    Returns (problem or None, {chain id: coupling capacitors grounded}); a device or resistor on
+    no chain's port (but on a signal) is a problem, as a chain cut in two would be."""
+    lines = []
+    for ln in open(spice).read().splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    ports = subckt_ports(spice, top)
+    if ports is None:
+        return f"no subckt {top} in {spice}", {}
+    signal_of = {c.prefix + p: (c, p) for c in chains for p in c.ins + c.outs}
+    missing = [p for p in signal_of if p not in ports]
+    if missing:
+        return f"ports {missing[:3]} missing from {top} in {spice}", {}
+    supplies = {p for p in ports if p not in signal_of} | {"0", "gnd", "GND"}
+
+    def base(node):
+        return re.sub(r"\.[tn]\d+$", "", node)
+
+    def is_supply(node):
+        return node in supplies or base(node) in supplies
+
+    parent = {}
+
+    def find(n):
+        while parent.setdefault(n, n) != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    elements = []  # (line, kind, nodes)
+    body = False
+    for ln in lines:
+        f = ln.split()
+        if not f or f[0].startswith("*"):
+            continue
+        if f[0].lower() == ".subckt" and f[1] == top:
+            body = True
+            continue
+        if f[0].lower() == ".ends":
+            body = False
+            continue
+        if not body or f[0].startswith("."):
+            continue
+        kind = f[0][0].upper()
+        if kind == "X":
+            k = next((i for i, t in enumerate(f) if "=" in t), len(f))
+            nodes = f[1:k - 1]
+        elif kind in "RC":
+            nodes = f[1:3]
+        else:
+            return f"element {f[0]} of a kind the split does not know in {spice}", {}
+        elements.append((ln, kind, nodes))
+        if kind != "C":
+            sig = [n for n in nodes if not is_supply(n)]
+            for n in sig[1:]:
+                parent[find(n)] = find(sig[0])
+    owner = {}
+    for p, (c, _) in signal_of.items():
+        root = find(p)
+        if owner.setdefault(root, c.id) != c.id:
+            return f"ports of {owner[root]} and {c.id} on one net in {spice}", {}
+    kept = {c.id: [] for c in chains}
+    grounded = {c.id: 0 for c in chains}
+    orphans = []
+    for ln, kind, nodes in elements:
+        sig = [n for n in nodes if not is_supply(n)]
+        owners = {owner.get(find(n)) for n in sig}
+        if not sig:
+            # the supply wiring (resistor fragments VGND.t3, ...) is every chain's
+            for part in kept.values():
+                part.append(ln)
+            continue
+        if kind != "C":
+            if owners == {None}:
+                orphans.append(ln.split()[0])
+            else:
+                kept[owners.pop()].append(ln)
+            continue
+        for cid in owners - {None}:
+            f = ln.split()
+            ends = [n if is_supply(n) or owner.get(find(n)) == cid else "0" for n in f[1:3]]
+            grounded[cid] += ends != f[1:3]
+            kept[cid].append(" ".join([f[0]] + ends + f[3:]))
+    if orphans:
+        return f"{len(orphans)} devices or resistors on no chain's port in {spice}, first {orphans[0]}", {}
+    # a chain's ports lose their prefix: no other node may already bear such a name
+    taken = {n for _, _, nodes in elements for n in nodes} & {p for c in chains for p in c.ins + c.outs}
+    if taken:
+        return f"nodes {sorted(taken)[:3]} in {spice} clash with the chains' own port names", {}
+    sups = [p for p in ports if p not in signal_of]
+    for c in chains:
+        rename = {c.prefix + p: p for p in c.ins + c.outs}
+
+        def named(ln):
+            f = ln.split()
+            return " ".join([f[0]] + [rename.get(t, t) for t in f[1:]])
+        out = out_of(c)
+        os.makedirs(os.path.dirname(out), exist_ok=True)
+        open(out, "w").write(f"* {c.id}: its part of {os.path.basename(spice)} (blocks/chains/flow.py)\n"
+                             f".subckt {c.id}_flat {' '.join(c.ins + c.outs + sups)}\n" +
+                             "\n".join(named(ln) for ln in kept[c.id]) + "\n.ends\n")
+    return None, grounded
+
+
 def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns, tag, step_ps):
     """Transient on an extracted netlist; returns ({samples per vector, CIN->COUT rise/fall ps,
     energy fJ per addition}, error)."""
@@ -385,148 +537,223 @@ def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns, tag, 
 
 
 # ---------------------------------------------------------------------------------------------
-def run_block(root, cell, bits, damage, nproc, refresh):
-    design = block_name(cell.name, bits, cell.buffer)
-    tag = design + (f"-damaged-{damage}" if damage else "")
-    work = f"{REPO}/build/blocks/chains/{tag}"
+def chain_work(cell, bits, buffer, damage=None):
+    """A chain's own folder (model, split netlists, simulations, report, summary.json) inside its block's."""
+    chain = block_name(cell, bits, buffer)
+    group = f"{chain}-damaged-{damage}" if damage else f"ripple{bits}_chains"
+    return f"{REPO}/build/blocks/chains/{group}/{chain}"
+
+
+def run_group(chains, bits, damage, nproc, refresh):
+    """Every chain of one width in one ORFS block, side by side, each with its own ports; one
+    sign-off and one OpenSTA session per corner for the block, then per chain its own model,
+    extracted part, simulations, report and verdict. Returns {chain id: ok}."""
+    # a damaged copy is a block of its one chain, named after it, in <chain>-damaged-<damage>/
+    design = chains[0].id if damage else f"ripple{bits}_chains"
+    work = f"{REPO}/build/blocks/chains/{design}" + (f"-damaged-{damage}" if damage else "")
     if os.path.isdir(work):
         shutil.rmtree(work)
     os.makedirs(f"{work}/signoff"); os.makedirs(f"{work}/logs")
     TIMES.clear()
     t_all = time.time()
-    log(f"== {tag}: {bits}-bit ripple-carry adder of {cell.master}" +
-        (f", carry buffered by {cell.buffer[0]} every {cell.buffer[1]} bits" if cell.buffer else "") +
-        f", work {os.path.relpath(work, REPO)}")
-    model_netlist, ins, outs = chain_netlist(design, cell.master, bits, buffer=cell.buffer)
-    routed_netlist = chain_netlist(design, cell.master, bits, sum_swap=(damage == "sum-swap"), buffer=cell.buffer)[0]
+    log(f"== {design}: {len(chains)} {bits}-bit ripple-carry adders side by side ("
+        + ", ".join(c.master + (f" + {c.buffer[0]} every {c.buffer[1]} bits" if c.buffer else "") for c in chains)
+        + f"), work {os.path.relpath(work, REPO)}")
     netlist = f"{work}/{design}.v"
-    open(netlist, "w").write(routed_netlist)
+    open(netlist, "w").write(group_netlist(design, chains, damage))
     write_sdc(f"{work}/{design}.sdc", design)
-    lefs, gdss, libs = [], [], []
+    ours = [c for c in chains if not c.kit]
+    lefs = list(dict.fromkeys(c.lef for c in ours))
+    gdss = list(dict.fromkeys(c.gds for c in ours))
+    libs = list(dict.fromkeys(c.lib(CORNERS[0]) for c in ours))
     note = None
-    if not cell.kit:
-        lefs, gdss, libs = [cell.lef], [cell.gds], [cell.lib(CORNERS[0])]
     if damage == "lef":
+        cell = chains[0]
         mac = parse_lef_macro(open(cell.lef).read(), cell.master)
         dst = f"{work}/damaged/{cell.name}.lef"
         note = f"{cell.master} pin SUM " + damage_lef(cell.lef, dst, cell.master, "SUM", mac["w"])
-        lefs = [dst]
+        lefs = [dst if f == cell.lef else f for f in lefs]
     elif damage == "sum-swap":
         note = "netlist routed with S1 and S2 swapped; the model is the intended adder"
     if note:
         log("  DAMAGED: " + note)
     kit_lef = open(f"{PLAT}/lef/sky130_fd_sc_hd_merged.lef").read()
-    cell_w = parse_lef_macro(kit_lef if cell.kit else open(cell.lef).read(), cell.master)["w"]
-    n_buf = len(re.findall(r"^\s*\S+ ubuf\d+ ", model_netlist, re.M))
-    buf_w = parse_lef_macro(kit_lef, cell.buffer[0])["w"] if cell.buffer else 0.0
-    cell_area = (bits * cell_w + n_buf * buf_w) * ROW_H
-    die, core = floorplan(cell_area, len(ins) + len(outs))
-    log(f"  {bits} x {cell.master} ({cell_w:.2f} x {ROW_H} um)" + (f" + {n_buf} x {cell.buffer[0]}" if n_buf else "") +
-        f": cell area {cell_area:.1f} um^2; die {die}")
+    reports, cell_area = {}, 0.0
+    for c in chains:
+        cell_w = parse_lef_macro(kit_lef if c.kit else open(c.lef).read(), c.master)["w"]
+        n_buf = len([i for i in range(bits - 1) if c.buffer and (i + 1) % c.buffer[1] == 0])
+        buf_w = parse_lef_macro(kit_lef, c.buffer[0])["w"] if c.buffer else 0.0
+        area = (bits * cell_w + n_buf * buf_w) * ROW_H
+        cell_area += area
+        log(f"  {c.id}: {bits} x {c.master} ({cell_w:.2f} x {ROW_H} um)" +
+            (f" + {n_buf} x {c.buffer[0]}" if n_buf else "") + f", cell area {area:.1f} um^2, ports {c.prefix}*")
+        reports[c.id] = {"block": c.id, "routed_in": design, "cell": c.master, "bits": bits, "cell_area_um2": area,
+                         "buffers": n_buf and f"{n_buf} x {c.buffer[0]} on the carry, every {c.buffer[1]} bits",
+                         "damage": note}
+    die, core = floorplan(cell_area, sum(len(c.ins) + len(c.outs) for c in chains))
+    log(f"  cell area {cell_area:.1f} um^2; die {die}")
     cfg = write_config(work, design, netlist, f"{work}/{design}.sdc", lefs, gdss, libs, die, core)
-
-    report = {"block": design, "cell": cell.master, "bits": bits, "cell_area_um2": cell_area,
-              "buffers": n_buf and f"{n_buf} x {cell.buffer[0]} on the carry, every {cell.buffer[1]} bits",
-              "damage": note}
-    cdls = {} if cell.kit else {cell.name: cell.cdl}
-    checks, res, routed = route_and_sign_off(work, design, cfg, nproc, cdls, pex=True)
+    signoff, res, routed = route_and_sign_off(work, design, cfg, nproc, {c.name: c.cdl for c in ours}, pex=True)
+    checks = {c.id: list(signoff) for c in chains}
+    sims = {}
     if routed and damage != "lef":
-        vec = vectors(bits)
-        expect = verilog_model(work, design, model_netlist, cell, ins, outs, vec, bits)
-        adder_ok = expect is not None and all(
-            int("".join(e[o] for o in reversed(outs[:-1])), 2) + (int(e["COUT"]) << bits) == a + b + c
-            for e, (a, b, c) in zip(expect, vec))
-        checks.append(("verilog model", adder_ok, "iverilog chain model equals A+B+CIN on every vector"
-                       if adder_ok else "model missing or not an adder (logs/iverilog.log)"))
-        spice = f"{work}/signoff/pex/{design}_flat.rc.spice"
-        periods = {}
-        for corner in CORNERS:
-            st = sta(work, design, res, cell, corner, bits)
-            found = all(st[k] is not None for k in ("cin_cout_rise", "cin_cout_fall", "worst_last"))
-            checks.append((f"opensta {corner.name}", found and not st["errors"],
-                           f"CIN->COUT rise {st['cin_cout_rise']} fall {st['cin_cout_fall']} ns; "
-                           f"worst -> S{bits - 1} {st['worst_last']} ns from {st['worst_last_from']}"))
-            report[f"sta_{corner.name}"] = st
-            if found:
-                # the slowest path three times over, at least 2 ns, on a 0.5 ns grid
-                periods[corner.name] = max(2.0, math.ceil(6 * st["worst_last"]) / 2)
-        c_only = f"{work}/signoff/pex/{design}_flat.pex.spice"
-        checks.append(bodies_check((spice, c_only), f"{design}_flat", ins + outs))
-        bodies_ok = checks[-1][1] is True
-        if damage and bodies_ok:
-            # the body check must see a copy with one body cut loose
-            bad_copy = f"{work}/damaged/{design}_flat.loose_body.spice"
-            os.makedirs(os.path.dirname(bad_copy), exist_ok=True)
-            text = open(spice).read()
-            first = re.search(r"^(X\S*(?:\s+\S+){3}\s+)(\S+)(\s+sky130_fd_pr__nfet)", text, re.M)
-            open(bad_copy, "w").write(text[:first.start(2)] + "cut_loose" + text[first.end(2):])
-            seen = loose_bulks(bad_copy, f"{design}_flat", ins + outs)[1]
-            checks.append(("body check on a damaged copy", bool(seen), f"flagged {seen[:1]}" if seen else
-                           "a body cut loose went unseen"))
-        runnable = [c for c in CORNERS if c.name in periods and bodies_ok]
-        if damage:
-            # a damaged copy only has to be rejected: the first corner's simulation does that
-            runnable = runnable[:1]
-        # ngspice runs side by side (each single-threaded). Delays come from the carry-propagate
-        # vector alone at a 50 ps step (0.6 % from a 20 ps step on ripple4_fa_1 at tt), on the RC and
-        # on the C-only extraction (splits STA-vs-sim into wire R and the rest); the whole vector set
-        # (output check, energy) at a step of period/50: on ripple4_fa_1 that moved the energy by
-        # 0.4 % (tt and ss) against 50 ps, at a quarter to a half of the time.
-        jobs = [(c, c_only, vec[:3], "_c_only", 50.0) for c in runnable] + \
-            [(c, spice, vec[:3], "_propagate", 50.0) for c in runnable] + \
-            [(c, spice, vec, "", periods[c.name] * 20) for c in runnable]
+        stas = {corner.name: sta(work, design, res, chains, corner) for corner in CORNERS}
+        split_problem = split_extracted(work, design, chains, damage)
+        jobs = []
+        for c in chains:
+            jobs += prepare_chain(c, damage, stas, split_problem, reports[c.id], checks[c.id])
+        # ngspice runs side by side (each single-threaded), the longest (every vector) first
+        jobs.sort(key=lambda j: -len(j[3]))
         with ThreadPoolExecutor(max_workers=max(1, nproc)) as pool:
-            done = list(pool.map(lambda j: simulate(work, design, j[1], j[0], ins, outs, j[2], bits,
-                                                    periods[j[0].name], j[3], j[4]), jobs))
-        sims = {j[0].name + j[3]: r for j, r in zip(jobs, done)}
-        for corner in (runnable if damage else CORNERS):
-            if corner.name not in sims:
-                checks.append((f"ngspice {corner.name}", None, "no RC netlist or no STA delay for the period"))
-                continue
-            sim, serr = sims[corner.name]
-            sim_c, serr_c = sims[corner.name + "_c_only"]
-            sim_p, serr_p = sims[corner.name + "_propagate"]
-            if sim is None or sim_c is None or sim_p is None:
-                checks.append((f"ngspice {corner.name}", None, serr or serr_c or serr_p))
-                continue
-            if expect is None:
-                checks.append((f"ngspice {corner.name}", None, "no model outputs to compare with (logs/iverilog.log)"))
-                continue
-            bad = [
-                (k, p, sim["samples"][k][p], expect[k][p]) for k in range(len(vec)) for p in outs
-                if sim["samples"][k][p] != expect[k][p]] + [
-                (k, f"{p} ({tag})", r["samples"][k][p], expect[k][p]) for tag, r in (("C only", sim_c),
-                                                                                     ("propagate", sim_p))
-                for k in range(3) for p in outs if r["samples"][k][p] != expect[k][p]]
-            # a run whose outputs are right must also give every figure the report states
-            unmeasured = [f"{what} {e}" for what, r in (("CIN->COUT", sim_p), ("C-only CIN->COUT", sim_c))
-                          for e, v in r["delay_ps"].items() if v is None] + \
-                (["energy per addition"] if sim["energy_fj"] is None else [])
-            checks.append((f"ngspice {corner.name}", False if bad else None if unmeasured else True,
-                           f"{len(vec)} vectors x {len(outs)} outputs (+ carry-propagate twice), "
-                           f"{len(bad)} differ from the model" +
-                           ("; first: vector %d %s got %s want %s" % bad[0] if bad else "") +
-                           (f"; not measured (logs/ngspice_{corner.name}*.log): {', '.join(unmeasured)}"
-                            if unmeasured else "")))
-            st = report[f"sta_{corner.name}"]
-            sta_ps = {e: st[f"cin_cout_{e}"] * 1000 for e in ("rise", "fall")}
-            report[f"sim_{corner.name}"] = {"period_ns": periods[corner.name], "delay_ps": sim_p["delay_ps"],
-                                            "c_only_delay_ps": sim_c["delay_ps"],
-                                            "sta_ps": sta_ps, "energy_fj": sim["energy_fj"], "mismatches": len(bad)}
-            for e in ("rise", "fall"):
-                m = sim_p["delay_ps"][e]
-                diff = "n/a" if m is None else f"{(sta_ps[e] - m) / m * 100:+.1f} %"
-                log(f"  {corner.name} CIN->COUT {e}: ngspice {m} ps (C only {sim_c['delay_ps'][e]} ps), "
-                    f"OpenSTA {sta_ps[e]:.1f} ps (STA vs sim {diff})")
-            log(f"  {corner.name} energy per addition: {sim['energy_fj']} fJ")
+            done = list(pool.map(lambda j: simulate(chain_work(j[0].name, bits, j[0].buffer, damage), j[0].id,
+                                                    j[2], j[1], j[0].ins, j[0].outs, j[3], bits, j[5], j[4], j[6]),
+                                 jobs))
+        for j, r in zip(jobs, done):
+            sims[(j[0].id, j[1].name + j[4])] = r
+    verdicts = {}
+    for c in chains:
+        if routed and damage != "lef":
+            judge_simulations(c, damage, sims, reports[c.id], checks[c.id])
+        if routed and not damage:
+            fresh = write_report(chain_work(c.name, bits, c.buffer), c.id, reports[c.id], checks[c.id])
+            checks[c.id].append(committed_copy([(f"{HERE}/{c.id}/{os.path.basename(f)}", f) for f in fresh],
+                                               checks[c.id], refresh))
+        verdicts[c.id] = chain_verdict(c, damage, checks[c.id], reports[c.id])
+    total = log_times_and_checks(t_all, [])
+    for c in chains:
+        log(f"{c.id}:")
+        for n, o, d in checks[c.id]:
+            log(f"  {'ok  ' if o else 'FAIL' if o is False else 'MISS'} {n:18s} {d}")
+        reports[c.id].update({"checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks[c.id]],
+                              "times": TIMES[:], "total_s": total})
+        os.makedirs(chain_work(c.name, bits, c.buffer, damage), exist_ok=True)
+        json.dump(reports[c.id], open(f"{chain_work(c.name, bits, c.buffer, damage)}/summary.json", "w"), indent=1)
+        log(verdicts[c.id][1])
+    return {cid: v[0] for cid, v in verdicts.items()}
 
-    if routed and not damage:
-        fresh = write_report(work, design, report, checks)
-        checks.append(committed_copy([(f"{HERE}/{design}/{os.path.basename(f)}", f) for f in fresh], checks, refresh))
-    total = log_times_and_checks(t_all, checks)
-    report.update({"checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
-                   "times": TIMES[:], "total_s": total})
-    json.dump(report, open(f"{work}/summary.json", "w"), indent=1)
+
+def prepare_chain(c, damage, stas, split_problem, report, checks):
+    """A chain's model, OpenSTA figures, extracted part and body checks; returns its simulation
+    jobs (chain, corner, netlist, vectors, tag, period ns, step ps)."""
+    cw = chain_work(c.name, c.bits, c.buffer, damage)
+    os.makedirs(f"{cw}/logs", exist_ok=True)
+    model_netlist = chain_netlist(c.id, c.master, c.bits, buffer=c.buffer)[0]
+    vec = vectors(c.bits)
+    expect = verilog_model(cw, c.id, model_netlist, c, c.ins, c.outs, vec, c.bits)
+    adder_ok = expect is not None and all(
+        int("".join(e[o] for o in reversed(c.outs[:-1])), 2) + (int(e["COUT"]) << c.bits) == a + b + ci
+        for e, (a, b, ci) in zip(expect, vec))
+    checks.append(("verilog model", adder_ok, "iverilog chain model equals A+B+CIN on every vector"
+                   if adder_ok else "model missing or not an adder (logs/iverilog.log)"))
+    report["expect"] = expect
+    periods = {}
+    for corner in CORNERS:
+        st = stas[corner.name][c.id]
+        found = all(st[k] is not None for k in ("cin_cout_rise", "cin_cout_fall", "worst_last"))
+        checks.append((f"opensta {corner.name}", found and not st["errors"],
+                       f"CIN->COUT rise {st['cin_cout_rise']} fall {st['cin_cout_fall']} ns; "
+                       f"worst -> S{c.bits - 1} {st['worst_last']} ns from {st['worst_last_from']}"))
+        report[f"sta_{corner.name}"] = st
+        if found:
+            # the slowest path three times over, at least 2 ns, on a 0.5 ns grid
+            periods[corner.name] = max(2.0, math.ceil(6 * st["worst_last"]) / 2)
+    report["periods"] = periods
+    spice, c_only = f"{cw}/pex/{c.id}_flat.rc.spice", f"{cw}/pex/{c.id}_flat.pex.spice"
+    if split_problem:
+        checks.append(("split of the block netlist", None, split_problem))
+        return []
+    checks.append(bodies_check((spice, c_only), f"{c.id}_flat", c.ins + c.outs))
+    bodies_ok = checks[-1][1] is True
+    if damage and bodies_ok:
+        # the body check must see a copy with one body cut loose
+        bad_copy = f"{cw}/damaged/{c.id}_flat.loose_body.spice"
+        os.makedirs(os.path.dirname(bad_copy), exist_ok=True)
+        text = open(spice).read()
+        first = re.search(r"^(X\S*(?:\s+\S+){3}\s+)(\S+)(\s+sky130_fd_pr__nfet)", text, re.M)
+        open(bad_copy, "w").write(text[:first.start(2)] + "cut_loose" + text[first.end(2):])
+        seen = loose_bulks(bad_copy, f"{c.id}_flat", c.ins + c.outs)[1]
+        checks.append(("body check on a damaged copy", bool(seen), f"flagged {seen[:1]}" if seen else
+                       "a body cut loose went unseen"))
+    runnable = [corner for corner in CORNERS if corner.name in periods and bodies_ok]
+    if damage:
+        # a damaged copy only has to be rejected: the first corner's simulation does that
+        runnable = runnable[:1]
+    # Delays come from the carry-propagate vector alone at a 50 ps step (0.6 % from a 20 ps step on
+    # ripple4_fa_1 at tt), on the RC and on the C-only extraction (splits STA-vs-sim into wire R and
+    # the rest); the whole vector set (output check, energy) at a step of period/50: on ripple4_fa_1
+    # that moved the energy by 0.4 % (tt and ss) against 50 ps, at a quarter to a half of the time.
+    return [(c, k, c_only, vec[:3], "_c_only", periods[k.name], 50.0) for k in runnable] + \
+        [(c, k, spice, vec[:3], "_propagate", periods[k.name], 50.0) for k in runnable] + \
+        [(c, k, spice, vec, "", periods[k.name], periods[k.name] * 20) for k in runnable]
+
+
+def split_extracted(work, design, chains, damage):
+    """Both flat extractions of the block (R and C; C only) split into each chain's part, written
+    into the chain's folder; the problem, if any."""
+    pex = f"{work}/signoff/pex/{design}_flat"
+    for whole, kind in ((f"{pex}.rc.spice", "rc"), (f"{pex}.pex.spice", "pex")):
+        if not os.path.isfile(whole):
+            return f"no extracted netlist {whole}"
+        problem, grounded = split_netlist(whole, f"{design}_flat", chains, lambda c: (
+            f"{chain_work(c.name, c.bits, c.buffer, damage)}/pex/{c.id}_flat.{kind}.spice"))
+        if problem:
+            return problem
+        log(f"  {os.path.basename(whole)} split into {len(chains)} chains; capacitors to another chain, "
+            f"grounded: " + ", ".join(f"{cid} {n}" for cid, n in grounded.items()))
+    return None
+
+
+def judge_simulations(c, damage, sims, report, checks):
+    """The chain's ngspice checks: every output of every vector against the model, and the figures
+    its report states."""
+    expect, vec, periods = report.pop("expect"), vectors(c.bits), report.pop("periods")
+    runnable = [k for k in CORNERS if (c.id, k.name) in sims]
+    for corner in (runnable if damage else CORNERS):
+        if (c.id, corner.name) not in sims:
+            checks.append((f"ngspice {corner.name}", None, "no RC netlist or no STA delay for the period"))
+            continue
+        sim, serr = sims[(c.id, corner.name)]
+        sim_c, serr_c = sims[(c.id, corner.name + "_c_only")]
+        sim_p, serr_p = sims[(c.id, corner.name + "_propagate")]
+        if sim is None or sim_c is None or sim_p is None:
+            checks.append((f"ngspice {corner.name}", None, serr or serr_c or serr_p))
+            continue
+        if expect is None:
+            checks.append((f"ngspice {corner.name}", None, "no model outputs to compare with (logs/iverilog.log)"))
+            continue
+        outs = c.outs
+        bad = [
+            (k, p, sim["samples"][k][p], expect[k][p]) for k in range(len(vec)) for p in outs
+            if sim["samples"][k][p] != expect[k][p]] + [
+            (k, f"{p} ({tag})", r["samples"][k][p], expect[k][p]) for tag, r in (("C only", sim_c),
+                                                                                 ("propagate", sim_p))
+            for k in range(3) for p in outs if r["samples"][k][p] != expect[k][p]]
+        # a run whose outputs are right must also give every figure the report states
+        unmeasured = [f"{what} {e}" for what, r in (("CIN->COUT", sim_p), ("C-only CIN->COUT", sim_c))
+                      for e, v in r["delay_ps"].items() if v is None] + \
+            (["energy per addition"] if sim["energy_fj"] is None else [])
+        checks.append((f"ngspice {corner.name}", False if bad else None if unmeasured else True,
+                       f"{len(vec)} vectors x {len(outs)} outputs (+ carry-propagate twice), "
+                       f"{len(bad)} differ from the model" +
+                       ("; first: vector %d %s got %s want %s" % bad[0] if bad else "") +
+                       (f"; not measured (logs/ngspice_{corner.name}*.log): {', '.join(unmeasured)}"
+                        if unmeasured else "")))
+        st = report[f"sta_{corner.name}"]
+        sta_ps = {e: st[f"cin_cout_{e}"] * 1000 for e in ("rise", "fall")}
+        report[f"sim_{corner.name}"] = {"period_ns": periods[corner.name], "delay_ps": sim_p["delay_ps"],
+                                        "c_only_delay_ps": sim_c["delay_ps"],
+                                        "sta_ps": sta_ps, "energy_fj": sim["energy_fj"], "mismatches": len(bad)}
+        for e in ("rise", "fall"):
+            m = sim_p["delay_ps"][e]
+            diff = "n/a" if m is None else f"{(sta_ps[e] - m) / m * 100:+.1f} %"
+            log(f"  {c.id} {corner.name} CIN->COUT {e}: ngspice {m} ps (C only {sim_c['delay_ps'][e]} ps), "
+                f"OpenSTA {sta_ps[e]:.1f} ps (STA vs sim {diff})")
+        log(f"  {c.id} {corner.name} energy per addition: {sim['energy_fj']} fJ")
+
+
+def chain_verdict(c, damage, checks, report):
+    """(ok, RESULT line) of one chain: every check passed; for a damaged copy, rejected."""
+    tag = c.id + (f"-damaged-{damage}" if damage else "")
     if damage:
         verdict = {n: o for n, o, _ in checks}
         failed = found_faults(checks, ("netgen lvs", "magic drc(full)", "klayout drc", "ngspice tt", "ngspice ss"))
@@ -534,12 +761,10 @@ def run_block(root, cell, bits, damage, nproc, refresh):
         # the sum-swap run also shows the body check failing on a copy with one body cut loose
         body_seen = damage == "lef" or verdict.get("body check on a damaged copy") is True
         rejected = reached and bool(failed) and body_seen
-        log(f"RESULT: {'PASS' if rejected else 'FAIL'} ({tag}: damaged copy " +
-            (f"rejected by {', '.join(failed)})" if rejected else "NOT rejected by sign-off or simulation)"))
-        return rejected, report
+        return rejected, f"RESULT: {'PASS' if rejected else 'FAIL'} ({tag}: damaged copy " + \
+            (f"rejected by {', '.join(failed)})" if rejected else "NOT rejected by sign-off or simulation)")
     ok = passed(checks)
-    log(f"RESULT: {'PASS' if ok else 'FAIL'} ({tag})")
-    return ok, report
+    return ok, f"RESULT: {'PASS' if ok else 'FAIL'} ({tag})"
 
 
 def write_report(work, design, r, checks):
@@ -547,7 +772,8 @@ def write_report(work, design, r, checks):
     written into the work folder (blocks/chains/<block>/ holds the committed copies). Returns their paths."""
     def ps(v):
         return "n/a" if v is None else f"{v:.1f}"
-    lines = [f"# {design}: {r['bits']}-bit ripple-carry adder of {r['cell']} (blocks/chains/flow.py)",
+    lines = [f"# {design}: {r['bits']}-bit ripple-carry adder of {r['cell']}, routed in block {r['routed_in']} "
+             "(blocks/chains/flow.py)",
              f"cell area {r['cell_area_um2']:.1f} um^2" + (f" including {r['buffers']}" if r["buffers"] else "")]
     for c in CORNERS:
         st, sim = r.get(f"sta_{c.name}"), r.get(f"sim_{c.name}")
@@ -582,38 +808,38 @@ def main():
                     help="threads for ORFS (NUM_CORES) and KLayout, and ngspice runs side by side "
                          "(default: the cores this process may use)")
     ap.add_argument("--refresh", action="store_true",
-                    help="replace each block's committed report (blocks/chains/<block>/) by this run's, "
+                    help="replace each chain's committed report (blocks/chains/<chain>/) by this run's, "
                          "if every other check passes, instead of comparing them")
-    ap.add_argument("--names", action="store_true", help="print the selected cells, one per line, and stop")
     a = ap.parse_args()
     if a.refresh and a.damage:
         ap.error("--refresh is for the blocks themselves, not their damaged copies")
     todo = [(c, b, buf) for c, b, buf in read_chain_list(a.list)
             if (not a.bits or b in a.bits) and (not a.cell or c in a.cell or short(c) in a.cell)]
-    if a.names:
-        print("\n".join(dict.fromkeys(c for c, _, _ in todo)))
-        return 0
     if not todo:
         log("RESULT: FAIL (no block selected)")
         return 1
     results = []
-    for name, bits, buffer in todo:
-        cell = Cell(os.path.abspath(a.root), name, buffer)
-        problems = cell.problems()
-        if a.damage == "lef" and cell.kit:
-            problems.append(f"{name}: --damage lef needs one of our cells (the kit LEF is not ours to move)")
-        if problems:
+    for bits in dict.fromkeys(b for _, b, _ in todo):
+        chains = []
+        for name, _, buffer in [t for t in todo if t[1] == bits]:
+            cell = Cell(os.path.abspath(a.root), name, bits, buffer)
+            problems = cell.problems()
+            if a.damage == "lef" and cell.kit:
+                problems.append(f"{name}: --damage lef needs one of our cells (the kit LEF is not ours to move)")
             for p in problems:
                 log("  input problem: " + p)
-            results.append((block_name(name, bits, buffer), False))
-            continue
-        ok, _ = run_block(os.path.abspath(a.root), cell, bits, a.damage, a.nproc, a.refresh)
-        results.append((block_name(name, bits, buffer), ok))
+            if problems:
+                results.append((cell.id, False))
+            else:
+                chains.append(cell)
+        # a damaged copy is a block of its own: its verdict must not lean on another chain's fault
+        for group in ([[c] for c in chains] if a.damage else [chains] if chains else []):
+            results += list(run_group(group, bits, a.damage, a.nproc, a.refresh).items())
     log("")
     for n, ok in results:
         log(f"  {'PASS' if ok else 'FAIL'} {n}")
     passed = all(ok for _, ok in results)
-    log(f"RESULT: {'PASS' if passed else 'FAIL'} (chains: {len(results)} blocks" +
+    log(f"RESULT: {'PASS' if passed else 'FAIL'} (chains: {len(results)} chains" +
         (f", damaged copies ({a.damage}) rejected" if a.damage and passed else "") + ")")
     return 0 if passed else 1
 

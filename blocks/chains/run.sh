@@ -1,15 +1,16 @@
 #!/usr/bin/env bash
-# Ripple-carry chains (blocks/chains/chains.txt): ORFS place & route, sign-off, OpenSTA and
-# post-route ngspice of each block.
-#   blocks/chains/run.sh test       4-bit blocks (make test)
+# Ripple-carry chains (blocks/chains/chains.txt): every chain of one width routed side by side in one
+# ORFS block (ripple<bits>_chains), signed off once, then OpenSTA and post-route ngspice per chain.
+#   blocks/chains/run.sh test       the 4-bit block (make test)
 #   blocks/chains/run.sh all        every width (make chains)
-#   blocks/chains/run.sh refresh    every width, each passing block's report copied over its committed
-#                                   copy in blocks/chains/<block>/, then the tables of docs/m2_chains.md
+#   blocks/chains/run.sh refresh    every width, each passing chain's report copied over its committed
+#                                   copy in blocks/chains/<chain>/, then the tables of docs/m2_chains.md
 #                                   and the chain table in docs/m2.md (make blocks-refresh)
-#   blocks/chains/run.sh names      the cells of the 4-bit blocks, one per line (make test runs them side by side)
 #   blocks/chains/run.sh damaged    4-bit kit chain routed with S1/S2 swapped, and the 4-bit chain of
-#                                   our first cell with its SUM LEF pin moved: both must be rejected
-# Every block's report is written under build/blocks/chains/<block>/ and, except in refresh, compared
+#                                   our first cell with its SUM LEF pin moved, each a block of its own
+#                                   (the one is caught by simulation, the other by sign-off, which
+#                                   would stop the first): both must be rejected
+# Every chain's report is written under build/blocks/chains/<block>/<chain>/ and, except in refresh, compared
 # with the committed copy. Extra arguments go to flow.py (e.g. --cell fa16_1, --nproc 1). Last line:
 # RESULT: PASS|FAIL.
 set -euo pipefail
@@ -20,7 +21,6 @@ py="$repo/.venv/bin/python"
 mode="${1:-test}"; shift || true
 case "$mode" in
   test)    exec "$py" "$here/flow.py" --bits 4 "$@" ;;
-  names)   exec "$py" "$here/flow.py" --bits 4 --names "$@" ;;
   all)     exec "$py" "$here/flow.py" "$@" ;;
   refresh) "$py" "$here/flow.py" --refresh "$@"
            exec "$py" "$here/table.py" --write "$repo/docs/m2_chains.md" --write "$repo/docs/m2.md" ;;
@@ -29,5 +29,5 @@ case "$mode" in
            own="$(grep -v '^\s*#' "$here/chains.txt" | awk 'NF && $1 !~ /^sky130_fd_sc_hd__/ {print $1; exit}')"
            if [ -n "$own" ]; then "$py" "$here/flow.py" --bits 4 --cell "$own" --damage lef "$@" || rc=$?; fi
            exit $rc ;;
-  *) echo "usage: $0 [test|names|all|refresh|damaged] [flow.py args]" >&2; exit 2 ;;
+  *) echo "usage: $0 [test|all|refresh|damaged] [flow.py args]" >&2; exit 2 ;;
 esac

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The tables of docs/m2_chains.md from the last runs of blocks/chains/flow.py
-(build/blocks/chains/<block>/summary.json): the chain table (area, CIN -> COUT at 4 and 8 bits,
+(build/blocks/chains/ripple<bits>_chains/<chain>/summary.json): the chain table (area, CIN -> COUT at 4 and 8 bits,
 delay per bit, energy per addition, per cell of chains.txt) and OpenSTA against the post-route
 simulation. Prints them; with --write replaces the parts of each document between the markers
 (docs/m2.md carries the chain table too; src/adderbench/report.rs writes its markers)."""
@@ -12,14 +12,14 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.dont_write_bytecode = True  # no __pycache__ beside the sources: runs write only under build/
 sys.path.insert(0, HERE)
-from flow import REPO, block_name, read_chain_list  # noqa: E402
+from flow import block_name, chain_work, read_chain_list  # noqa: E402
 
 MARKERS = {"chain": ("<!-- chain table: begin (blocks/chains/table.py) -->", "<!-- chain table: end -->"),
            "sta": ("<!-- sta table: begin (blocks/chains/table.py) -->", "<!-- sta table: end -->")}
 
 
 def summary(cell, bits, buffer):
-    path = f"{REPO}/build/blocks/chains/{block_name(cell, bits, buffer)}/summary.json"
+    path = f"{chain_work(cell, bits, buffer)}/summary.json"
     if not os.path.isfile(path):
         return None
     s = json.load(open(path))
@@ -87,7 +87,7 @@ def main():
     # n/a in a written table only for a width chains.txt does not list, never for a block not run
     unrun = [block_name(*c) for c in chains if summary(*c) is None]
     if unrun:
-        sys.exit("no passing run (build/blocks/chains/<block>/summary.json) of " + ", ".join(unrun) +
+        sys.exit("no passing run (build/blocks/chains/ripple<bits>_chains/<chain>/summary.json) of " + ", ".join(unrun) +
                  ": nothing written")
     for doc in a.write:
         text = open(doc).read()

@@ -55,11 +55,14 @@ target and no CI run writes them).
 ## Ripple-carry chains
 
 `blocks/chains/chains.txt` lists full-adder cells (pins A B CIN SUM COUT) and widths, one line
-per cell: `sky130_fd_sc_hd__fa_1 4 8` gives `ripple4_fa_1` and `ripple8_fa_1`. Each block is placed
-and routed by ORFS, signed off (Magic drc(full), kit KLayout deck, netgen LVS), timed by OpenSTA
-at tt and ss, extracted with R and C by Magic and simulated by ngspice at tt 27 C / ss 125 C over
-the carry-propagate vector and 50 random vector pairs, every output checked against the Verilog
-model (`docs/m2_chains.md`; per-block numbers in `blocks/chains/<block>/report.txt`). Adding one
+per cell: `sky130_fd_sc_hd__fa_1 4 8` gives the chains `ripple4_fa_1` and `ripple8_fa_1`. Every chain
+of one width is placed and routed side by side in one ORFS block (`ripple4_chains`, `ripple8_chains`),
+each with its own ports (`fa_1_A0`, `fa28_1_COUT`, ...); the block is signed off once (Magic
+drc(full), kit KLayout deck, netgen LVS) and timed by one OpenSTA session per corner (tt, ss); its flat
+R and C extraction (Magic) is split into each chain's part, and each chain is simulated alone by
+ngspice at tt 27 C / ss 125 C over the carry-propagate vector and 50 random vector pairs, every output
+checked against the Verilog model (`docs/m2_chains.md`; per-chain numbers in
+`blocks/chains/<chain>/report.txt`). Adding one
 of our cells is one line, e.g. `fa16_1 4 8` (`buffer=sky130_fd_sc_hd__buf_1/2` adds a kit buffer on
 the carry every 2 bits, for a carry that does not restore the level).
 

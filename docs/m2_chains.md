@@ -3,23 +3,29 @@
 An adder cell is judged by how it behaves when a real router has wired it into a chain: 4- and
 8-bit ripple-carry adders, placed and routed by OpenROAD, signed off, then simulated after routing.
 The chains live in `blocks/chains/` (issue 14). `make chains` runs every block and compares each
-block's report with its committed copy in `blocks/chains/<block>/`, as `make test` does for the
-4-bit blocks; `make blocks-refresh` replaces those copies, writes the tables below and copies the
+chain's report with its committed copy in `blocks/chains/<chain>/`, as `make test` does for the
+4-bit block; `make blocks-refresh` replaces those copies, writes the tables below and copies the
 chain table into `docs/m2.md` (its section "Ripple-carry chains", whose markers `make adders` keeps).
 
 ## What is run, per block
 
-`blocks/chains/flow.py` builds `ripple<n>_<cell>` from one line of `blocks/chains/chains.txt`:
+`blocks/chains/flow.py` builds the chain `ripple<n>_<cell>` from each line of `blocks/chains/chains.txt`,
+and routes every n-bit chain side by side in one block, `ripple<n>_chains` (issue 24: one ORFS run,
+one sign-off and one OpenSTA session per corner for all chains of a width, instead of one each):
 
-1. a structural netlist `A0..A<n-1>, B0.., CIN -> S0..S<n-1>, COUT`, bit i's COUT driving bit i+1's CIN;
+1. a structural netlist holding, per chain, `<cell>_A0..A<n-1>, <cell>_B.., <cell>_CIN ->
+   <cell>_S0..S<n-1>, <cell>_COUT`, bit i's COUT driving bit i+1's CIN: each chain has its own ports;
 2. ORFS (sky130hd) place and route with the kit's tap and fill cells; the netlist is kept as written
    (no resizing or buffering);
 3. sign-off of the merged `6_final.gds`: Magic `drc(full)` 0, the kit KLayout deck (feol, beol,
    offgrid) 0, netgen LVS unique against OpenROAD's powered netlist (kit SPICE, our CDLs);
 4. OpenSTA with the Liberty of the cell and OpenRCX's SPEF: CIN -> COUT (rise and fall) and the
    worst input -> S<n-1>, at tt and ss;
-5. Magic extraction of the flat routed block with parasitic C, and with R and C (`extresist`);
-   ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V (model lines from `gatelabs spice-models`, the
+5. Magic extraction of the flat routed block with parasitic C, and with R and C (`extresist`),
+   split into each chain's part (`split_netlist`: the devices and resistors connected to the
+   chain's ports through anything but a supply, the supply network, the capacitors touching the
+   chain; a capacitor to another chain's wire goes to ground, as each chain is simulated with the
+   others at rest; a device on no chain's port stops the split); per chain, ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V (model lines from `gatelabs spice-models`, the
    characterizer's own). Inputs are ideal ramps of 100 ps (0-100 %, i.e. 60 ps 20-80 %, the slew
    OpenSTA is given), every output loaded with 5 fF (OpenSTA's load too). Vectors: the
    carry-propagate vector (A = 0101.., B = its complement, CIN rising then falling), then 50 random
@@ -34,7 +40,9 @@ Before simulating, every transistor body in the extracted netlists must sit on a
 extraction (RC extraction in the same Magic session as the DRC) once left the n-channel bodies of
 ripple8_fa_1 on a floating net, and ngspice then showed every output stuck high.
 
-Damaged copies must be rejected (`blocks/chains/run.sh damaged`, in `make test`):
+Damaged copies must be rejected (`blocks/chains/run.sh damaged`, in `make test`), each routed in a
+block of its own: the one is caught only by simulation, the other by sign-off, and in one block the
+sign-off fault would reject both, so two runs are the fewest their separate verdicts allow:
 
 - the 4-bit kit chain routed with S1 and S2 swapped signs off against its own netlist, so only the
   post-route simulation against the model can catch it (it does: 106 outputs differ at tt and at
