@@ -66,16 +66,14 @@ checked against the Verilog model (`docs/m2_chains.md`; per-chain numbers in
 of our cells is one line, e.g. `fa16_1 4 8` (`buffer=sky130_fd_sc_hd__buf_1/2` adds a kit buffer on
 the carry every 2 bits, for a carry that does not restore the level).
 
-`make test` runs the 4-bit chains (kit fa_1, our fa28_1 and fa16_1) and two damaged copies that must be
-rejected: the 4-bit kit chain routed with two sum outputs swapped (caught by the simulation) and the
-4-bit fa28_1 chain with its SUM LEF pin moved (caught by LVS). The 8-bit chains are in `make chains`
-only. Measured pinned to two cores (`taskset -c 0,1`) on the shared machine at load 13-18 (of 8
-cores): the 4-bit stage 433 s (ripple4_fa_1 211 s, ripple4_fa28_1 221 s), the damaged stage 315 s
-(231 s + 83 s); fa28_1 added 304 s of it to `make test` (at load ~20: 501 s + 115 s). The 4-bit
-kit chain and its damaged copy took 147 s and 139 s on a quiet machine. The 8-bit blocks, on two
-cores at load ~20: ripple8_fa_1 674 s (308 s quiet), ripple8_fa28_1 774 s; they stay in
-`make chains`. fa16_1 (TG carry, not restored) is listed as `fa16_1 4` and
-`fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4`: ripple4_fa16_1 passes unbuffered (in `make test`, about
+`make test` runs the 4-bit block (kit fa_1, our fa28_1 and fa16_1 side by side) and two damaged
+copies that must be rejected, each a block of its own: the 4-bit kit chain routed with two sum
+outputs swapped (caught by the simulation) and the 4-bit fa28_1 chain with its SUM LEF pin moved
+(caught by LVS and both DRCs). The 8-bit chains are in `make chains` only. Measured pinned to two
+cores (`taskset -c 4,5`, `--nproc 2`, load 6-9 of 8 cores), the three 4-bit chains: one block each
+(before issue 24) 387 s wall, 581 s CPU (ORFS 77 + 51 + 51 s); one block for all, 268 s wall, 459 s
+CPU (one ORFS run of 81 s, one sign-off of 16 s, two OpenSTA sessions, the same 18 ngspice runs).
+fa16_1 (TG carry, not restored) is listed as `fa16_1 4` and `fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4`: ripple4_fa16_1 passes unbuffered (in `make test`, about
 4 more minutes), but unbuffered at 8 bits the carry did not settle within three OpenSTA worst delays
 (COUT `x` on the carry-propagate vector at tt and ss), because OpenSTA sums per-stage arcs while
 eight transmission gates in series form one RC line: STA was 64 % under the simulated CIN->COUT

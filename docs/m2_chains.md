@@ -108,6 +108,11 @@ load average given).
 | ripple4_fa_1, S1/S2 swapped | 139 s | 231 s | 555 s |
 | ripple4_fa28_1, SUM LEF pin moved (stops after sign-off) | - | 83 s | 115 s |
 
+Since issue 24 the three 4-bit chains are one block, `ripple4_chains`: pinned to cores 4,5 with
+`--nproc 2` at load 6-9, 268 s wall and 459 s CPU against 387 s and 581 s for the three blocks
+above run one after the other on the same cores just before (ORFS 81 s against 77 + 51 + 51 s; the
+per-chain parts of the shared block's extraction are larger, ripple4_fa_1's RC netlist 8471
+resistors against 5102 alone, yet its 103-vector runs took 56-59 s as before).
 Most of a block is ORFS (70-146 s, most of it global and detailed routing) and the two 103-vector
 ngspice runs on the RC extraction (tt and ss side by side, 85-300 s). `make test` runs the 4-bit
 blocks (433 s at load 13-18) and the damaged copies (315 s); the 8-bit blocks run in `make chains`
