@@ -172,14 +172,14 @@ Each full adder in 4- and 8-bit ripple-carry chains, placed and routed, signed o
 <!-- chain table: begin (blocks/chains/table.py) -->
 | cell | corner | area 4 / 8 bits (um^2, cells) | CIN->COUT 4 bits (ps) | CIN->COUT 8 bits (ps) | per bit (ps) | energy per addition 4 / 8 bits (fJ) | OpenSTA CIN->COUT 4 / 8 bits (ps) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1756 | 3553 | 449 | 175 / 355 | 1580 / 3162 |
-| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
-| fa28_1 | tt | 85.1 / 170.2 | 1499 | 2986 | 372 | 173 / 390 | 1440 / 2889 |
-| fa28_1 | ss | 85.1 / 170.2 | 2309 | 4605 | 574 | 139 / 313 | 2235 / 4498 |
-| fa16_1 | tt | 80.1 / n/a | 1176 | n/a | n/a | 99 / n/a | 428 / n/a |
-| fa16_1 | ss | 80.1 / n/a | 1969 | n/a | n/a | 80 / n/a | 752 / n/a |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2898 | n/a | n/a / 220 | n/a / 1051 |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4900 | n/a | n/a / 179 | n/a / 1990 |
+| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1832 | 3478 | 412 | 180 / 342 | 1621 / 3149 |
+| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 3001 | 5708 | 677 | 143 / 271 | 3595 / 7038 |
+| fa28_1 | tt | 85.1 / 170.2 | 1489 | 2931 | 360 | 182 / 368 | 1440 / 2826 |
+| fa28_1 | ss | 85.1 / 170.2 | 2291 | 4512 | 555 | 145 / 295 | 2236 / 4396 |
+| fa16_1 | tt | 80.1 / n/a | 1289 | n/a | n/a | 99 / n/a | 514 / n/a |
+| fa16_1 | ss | 80.1 / n/a | 2133 | n/a | n/a | 79 / n/a | 918 / n/a |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2700 | n/a | n/a / 216 | n/a / 1024 |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4590 | n/a | n/a / 175 | n/a / 1944 |
 <!-- chain table: end -->
 
 ## Against VDD

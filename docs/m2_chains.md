@@ -67,14 +67,14 @@ Area is the cells' area (n x the adder, plus buffers if any), not the die. Writt
 <!-- chain table: begin (blocks/chains/table.py) -->
 | cell | corner | area 4 / 8 bits (um^2, cells) | CIN->COUT 4 bits (ps) | CIN->COUT 8 bits (ps) | per bit (ps) | energy per addition 4 / 8 bits (fJ) | OpenSTA CIN->COUT 4 / 8 bits (ps) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1756 | 3553 | 449 | 175 / 355 | 1580 / 3162 |
-| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
-| fa28_1 | tt | 85.1 / 170.2 | 1499 | 2986 | 372 | 173 / 390 | 1440 / 2889 |
-| fa28_1 | ss | 85.1 / 170.2 | 2309 | 4605 | 574 | 139 / 313 | 2235 / 4498 |
-| fa16_1 | tt | 80.1 / n/a | 1176 | n/a | n/a | 99 / n/a | 428 / n/a |
-| fa16_1 | ss | 80.1 / n/a | 1969 | n/a | n/a | 80 / n/a | 752 / n/a |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2898 | n/a | n/a / 220 | n/a / 1051 |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4900 | n/a | n/a / 179 | n/a / 1990 |
+| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1832 | 3478 | 412 | 180 / 342 | 1621 / 3149 |
+| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 3001 | 5708 | 677 | 143 / 271 | 3595 / 7038 |
+| fa28_1 | tt | 85.1 / 170.2 | 1489 | 2931 | 360 | 182 / 368 | 1440 / 2826 |
+| fa28_1 | ss | 85.1 / 170.2 | 2291 | 4512 | 555 | 145 / 295 | 2236 / 4396 |
+| fa16_1 | tt | 80.1 / n/a | 1289 | n/a | n/a | 99 / n/a | 514 / n/a |
+| fa16_1 | ss | 80.1 / n/a | 2133 | n/a | n/a | 79 / n/a | 918 / n/a |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2700 | n/a | n/a / 216 | n/a / 1024 |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4590 | n/a | n/a / 175 | n/a / 1944 |
 <!-- chain table: end -->
 
 fa28_1 (28-transistor mirror adder) is 17 sites against fa_1's 16, so its chains are 6 % larger.
@@ -129,30 +129,30 @@ Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COU
 <!-- sta table: begin (blocks/chains/table.py) -->
 | block | corner | edge | ngspice RC | ngspice C only | OpenSTA | OpenSTA vs RC sim |
 |---|---|---|---|---|---|---|
-| ripple4_fa_1 | tt | rise | 1071 | 898 | 758 | -29.2 % |
-| ripple4_fa_1 | tt | fall | 1756 | 1722 | 1580 | -10.0 % |
-| ripple4_fa_1 | ss | rise | 1657 | 1461 | 1414 | -14.7 % |
-| ripple4_fa_1 | ss | fall | 2883 | 2899 | 3517 | +22.0 % |
-| ripple8_fa_1 | tt | rise | 2172 | 1816 | 1515 | -30.3 % |
-| ripple8_fa_1 | tt | fall | 3553 | 3468 | 3162 | -11.0 % |
-| ripple8_fa_1 | ss | rise | 3376 | 2969 | 2845 | -15.7 % |
-| ripple8_fa_1 | ss | fall | 5838 | 5846 | 7061 | +20.9 % |
-| ripple4_fa28_1 | tt | rise | 1237 | 1041 | 976 | -21.1 % |
-| ripple4_fa28_1 | tt | fall | 1499 | 1431 | 1440 | -3.9 % |
-| ripple4_fa28_1 | ss | rise | 2013 | 1753 | 1648 | -18.1 % |
-| ripple4_fa28_1 | ss | fall | 2309 | 2241 | 2235 | -3.2 % |
-| ripple8_fa28_1 | tt | rise | 2468 | 2109 | 1970 | -20.2 % |
-| ripple8_fa28_1 | tt | fall | 2986 | 2856 | 2889 | -3.2 % |
-| ripple8_fa28_1 | ss | rise | 4037 | 3559 | 3338 | -17.3 % |
-| ripple8_fa28_1 | ss | fall | 4605 | 4497 | 4498 | -2.3 % |
-| ripple4_fa16_1 | tt | rise | 1176 | 831 | 428 | -63.6 % |
-| ripple4_fa16_1 | tt | fall | 550 | 399 | 373 | -32.2 % |
-| ripple4_fa16_1 | ss | rise | 1969 | 1431 | 752 | -61.8 % |
-| ripple4_fa16_1 | ss | fall | 952 | 712 | 613 | -35.7 % |
-| ripple8_fa16_1_buf4 | tt | rise | 2898 | 2238 | 1051 | -63.7 % |
-| ripple8_fa16_1_buf4 | tt | fall | 1442 | 1102 | 898 | -37.7 % |
-| ripple8_fa16_1_buf4 | ss | rise | 4900 | 3795 | 1990 | -59.4 % |
-| ripple8_fa16_1_buf4 | ss | fall | 2542 | 1970 | 1545 | -39.2 % |
+| ripple4_fa_1 | tt | rise | 1155 | 955 | 803 | -30.5 % |
+| ripple4_fa_1 | tt | fall | 1832 | 1776 | 1621 | -11.5 % |
+| ripple4_fa_1 | ss | rise | 1783 | 1550 | 1492 | -16.3 % |
+| ripple4_fa_1 | ss | fall | 3001 | 2989 | 3595 | +19.8 % |
+| ripple8_fa_1 | tt | rise | 2139 | 1775 | 1502 | -29.8 % |
+| ripple8_fa_1 | tt | fall | 3478 | 3400 | 3149 | -9.5 % |
+| ripple8_fa_1 | ss | rise | 3325 | 2905 | 2825 | -15.0 % |
+| ripple8_fa_1 | ss | fall | 5708 | 5732 | 7038 | +23.3 % |
+| ripple4_fa28_1 | tt | rise | 1225 | 1040 | 980 | -20.0 % |
+| ripple4_fa28_1 | tt | fall | 1489 | 1427 | 1440 | -3.3 % |
+| ripple4_fa28_1 | ss | rise | 1995 | 1752 | 1655 | -17.1 % |
+| ripple4_fa28_1 | ss | fall | 2291 | 2237 | 2236 | -2.4 % |
+| ripple8_fa28_1 | tt | rise | 2346 | 2015 | 1864 | -20.5 % |
+| ripple8_fa28_1 | tt | fall | 2931 | 2804 | 2826 | -3.6 % |
+| ripple8_fa28_1 | ss | rise | 3832 | 3408 | 3165 | -17.4 % |
+| ripple8_fa28_1 | ss | fall | 4512 | 4416 | 4396 | -2.6 % |
+| ripple4_fa16_1 | tt | rise | 1289 | 882 | 514 | -60.1 % |
+| ripple4_fa16_1 | tt | fall | 634 | 444 | 402 | -36.7 % |
+| ripple4_fa16_1 | ss | rise | 2133 | 1505 | 918 | -57.0 % |
+| ripple4_fa16_1 | ss | fall | 1078 | 780 | 666 | -38.2 % |
+| ripple8_fa16_1_buf4 | tt | rise | 2700 | 2030 | 1024 | -62.1 % |
+| ripple8_fa16_1_buf4 | tt | fall | 1407 | 1051 | 882 | -37.3 % |
+| ripple8_fa16_1_buf4 | ss | rise | 4590 | 3470 | 1944 | -57.6 % |
+| ripple8_fa16_1_buf4 | ss | fall | 2469 | 1877 | 1508 | -38.9 % |
 <!-- sta table: end -->
 
 **fa16_1 (our Liberty): OpenSTA is 59-64 % under the simulated rising carry, 32-39 % under the
