@@ -3,23 +3,29 @@
 An adder cell is judged by how it behaves when a real router has wired it into a chain: 4- and
 8-bit ripple-carry adders, placed and routed by OpenROAD, signed off, then simulated after routing.
 The chains live in `blocks/chains/` (issue 14). `make chains` runs every block and compares each
-block's report with its committed copy in `blocks/chains/<block>/`, as `make test` does for the
-4-bit blocks; `make blocks-refresh` replaces those copies, writes the tables below and copies the
+chain's report with its committed copy in `blocks/chains/<chain>/`, as `make test` does for the
+4-bit block; `make blocks-refresh` replaces those copies, writes the tables below and copies the
 chain table into `docs/m2.md` (its section "Ripple-carry chains", whose markers `make adders` keeps).
 
 ## What is run, per block
 
-`blocks/chains/flow.py` builds `ripple<n>_<cell>` from one line of `blocks/chains/chains.txt`:
+`blocks/chains/flow.py` builds the chain `ripple<n>_<cell>` from each line of `blocks/chains/chains.txt`,
+and routes every n-bit chain side by side in one block, `ripple<n>_chains` (issue 24: one ORFS run,
+one sign-off and one OpenSTA session per corner for all chains of a width, instead of one each):
 
-1. a structural netlist `A0..A<n-1>, B0.., CIN -> S0..S<n-1>, COUT`, bit i's COUT driving bit i+1's CIN;
+1. a structural netlist holding, per chain, `<cell>_A0..A<n-1>, <cell>_B.., <cell>_CIN ->
+   <cell>_S0..S<n-1>, <cell>_COUT`, bit i's COUT driving bit i+1's CIN: each chain has its own ports;
 2. ORFS (sky130hd) place and route with the kit's tap and fill cells; the netlist is kept as written
    (no resizing or buffering);
 3. sign-off of the merged `6_final.gds`: Magic `drc(full)` 0, the kit KLayout deck (feol, beol,
    offgrid) 0, netgen LVS unique against OpenROAD's powered netlist (kit SPICE, our CDLs);
 4. OpenSTA with the Liberty of the cell and OpenRCX's SPEF: CIN -> COUT (rise and fall) and the
    worst input -> S<n-1>, at tt and ss;
-5. Magic extraction of the flat routed block with parasitic C, and with R and C (`extresist`);
-   ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V (model lines from `gatelabs spice-models`, the
+5. Magic extraction of the flat routed block with parasitic C, and with R and C (`extresist`),
+   split into each chain's part (`split_netlist`: the devices and resistors connected to the
+   chain's ports through anything but a supply, the supply network, the capacitors touching the
+   chain; a capacitor to another chain's wire goes to ground, as each chain is simulated with the
+   others at rest; a device on no chain's port stops the split); per chain, ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V (model lines from `gatelabs spice-models`, the
    characterizer's own). Inputs are ideal ramps of 100 ps (0-100 %, i.e. 60 ps 20-80 %, the slew
    OpenSTA is given), every output loaded with 5 fF (OpenSTA's load too). Vectors: the
    carry-propagate vector (A = 0101.., B = its complement, CIN rising then falling), then 50 random
@@ -34,7 +40,9 @@ Before simulating, every transistor body in the extracted netlists must sit on a
 extraction (RC extraction in the same Magic session as the DRC) once left the n-channel bodies of
 ripple8_fa_1 on a floating net, and ngspice then showed every output stuck high.
 
-Damaged copies must be rejected (`blocks/chains/run.sh damaged`, in `make test`):
+Damaged copies must be rejected (`blocks/chains/run.sh damaged`, in `make test`), each routed in a
+block of its own: the one is caught only by simulation, the other by sign-off, and in one block the
+sign-off fault would reject both, so two runs are the fewest their separate verdicts allow:
 
 - the 4-bit kit chain routed with S1 and S2 swapped signs off against its own netlist, so only the
   post-route simulation against the model can catch it (it does: 106 outputs differ at tt and at
@@ -59,14 +67,14 @@ Area is the cells' area (n x the adder, plus buffers if any), not the die. Writt
 <!-- chain table: begin (blocks/chains/table.py) -->
 | cell | corner | area 4 / 8 bits (um^2, cells) | CIN->COUT 4 bits (ps) | CIN->COUT 8 bits (ps) | per bit (ps) | energy per addition 4 / 8 bits (fJ) | OpenSTA CIN->COUT 4 / 8 bits (ps) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1756 | 3553 | 449 | 175 / 355 | 1580 / 3162 |
-| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 2883 | 5838 | 739 | 139 / 281 | 3517 / 7061 |
-| fa28_1 | tt | 85.1 / 170.2 | 1499 | 2986 | 372 | 173 / 390 | 1440 / 2889 |
-| fa28_1 | ss | 85.1 / 170.2 | 2309 | 4605 | 574 | 139 / 313 | 2235 / 4498 |
-| fa16_1 | tt | 80.1 / n/a | 1176 | n/a | n/a | 99 / n/a | 428 / n/a |
-| fa16_1 | ss | 80.1 / n/a | 1969 | n/a | n/a | 80 / n/a | 752 / n/a |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2898 | n/a | n/a / 220 | n/a / 1051 |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4900 | n/a | n/a / 179 | n/a / 1990 |
+| sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1832 | 3478 | 412 | 180 / 342 | 1621 / 3149 |
+| sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 3001 | 5708 | 677 | 143 / 271 | 3595 / 7038 |
+| fa28_1 | tt | 85.1 / 170.2 | 1489 | 2931 | 360 | 182 / 368 | 1440 / 2826 |
+| fa28_1 | ss | 85.1 / 170.2 | 2291 | 4512 | 555 | 145 / 295 | 2236 / 4396 |
+| fa16_1 | tt | 80.1 / n/a | 1289 | n/a | n/a | 99 / n/a | 514 / n/a |
+| fa16_1 | ss | 80.1 / n/a | 2133 | n/a | n/a | 79 / n/a | 918 / n/a |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2700 | n/a | n/a / 216 | n/a / 1024 |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4590 | n/a | n/a / 175 | n/a / 1944 |
 <!-- chain table: end -->
 
 fa28_1 (28-transistor mirror adder) is 17 sites against fa_1's 16, so its chains are 6 % larger.
@@ -100,6 +108,11 @@ load average given).
 | ripple4_fa_1, S1/S2 swapped | 139 s | 231 s | 555 s |
 | ripple4_fa28_1, SUM LEF pin moved (stops after sign-off) | - | 83 s | 115 s |
 
+Since issue 24 the three 4-bit chains are one block, `ripple4_chains`: pinned to cores 4,5 with
+`--nproc 2` at load 6-9, 268 s wall and 459 s CPU against 387 s and 581 s for the three blocks
+above run one after the other on the same cores just before (ORFS 81 s against 77 + 51 + 51 s; the
+per-chain parts of the shared block's extraction are larger, ripple4_fa_1's RC netlist 8471
+resistors against 5102 alone, yet its 103-vector runs took 56-59 s as before).
 Most of a block is ORFS (70-146 s, most of it global and detailed routing) and the two 103-vector
 ngspice runs on the RC extraction (tt and ss side by side, 85-300 s). `make test` runs the 4-bit
 blocks (433 s at load 13-18) and the damaged copies (315 s); the 8-bit blocks run in `make chains`
@@ -116,30 +129,30 @@ Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COU
 <!-- sta table: begin (blocks/chains/table.py) -->
 | block | corner | edge | ngspice RC | ngspice C only | OpenSTA | OpenSTA vs RC sim |
 |---|---|---|---|---|---|---|
-| ripple4_fa_1 | tt | rise | 1071 | 898 | 758 | -29.2 % |
-| ripple4_fa_1 | tt | fall | 1756 | 1722 | 1580 | -10.0 % |
-| ripple4_fa_1 | ss | rise | 1657 | 1461 | 1414 | -14.7 % |
-| ripple4_fa_1 | ss | fall | 2883 | 2899 | 3517 | +22.0 % |
-| ripple8_fa_1 | tt | rise | 2172 | 1816 | 1515 | -30.3 % |
-| ripple8_fa_1 | tt | fall | 3553 | 3468 | 3162 | -11.0 % |
-| ripple8_fa_1 | ss | rise | 3376 | 2969 | 2845 | -15.7 % |
-| ripple8_fa_1 | ss | fall | 5838 | 5846 | 7061 | +20.9 % |
-| ripple4_fa28_1 | tt | rise | 1237 | 1041 | 976 | -21.1 % |
-| ripple4_fa28_1 | tt | fall | 1499 | 1431 | 1440 | -3.9 % |
-| ripple4_fa28_1 | ss | rise | 2013 | 1753 | 1648 | -18.1 % |
-| ripple4_fa28_1 | ss | fall | 2309 | 2241 | 2235 | -3.2 % |
-| ripple8_fa28_1 | tt | rise | 2468 | 2109 | 1970 | -20.2 % |
-| ripple8_fa28_1 | tt | fall | 2986 | 2856 | 2889 | -3.2 % |
-| ripple8_fa28_1 | ss | rise | 4037 | 3559 | 3338 | -17.3 % |
-| ripple8_fa28_1 | ss | fall | 4605 | 4497 | 4498 | -2.3 % |
-| ripple4_fa16_1 | tt | rise | 1176 | 831 | 428 | -63.6 % |
-| ripple4_fa16_1 | tt | fall | 550 | 399 | 373 | -32.2 % |
-| ripple4_fa16_1 | ss | rise | 1969 | 1431 | 752 | -61.8 % |
-| ripple4_fa16_1 | ss | fall | 952 | 712 | 613 | -35.7 % |
-| ripple8_fa16_1_buf4 | tt | rise | 2898 | 2238 | 1051 | -63.7 % |
-| ripple8_fa16_1_buf4 | tt | fall | 1442 | 1102 | 898 | -37.7 % |
-| ripple8_fa16_1_buf4 | ss | rise | 4900 | 3795 | 1990 | -59.4 % |
-| ripple8_fa16_1_buf4 | ss | fall | 2542 | 1970 | 1545 | -39.2 % |
+| ripple4_fa_1 | tt | rise | 1155 | 955 | 803 | -30.5 % |
+| ripple4_fa_1 | tt | fall | 1832 | 1776 | 1621 | -11.5 % |
+| ripple4_fa_1 | ss | rise | 1783 | 1550 | 1492 | -16.3 % |
+| ripple4_fa_1 | ss | fall | 3001 | 2989 | 3595 | +19.8 % |
+| ripple8_fa_1 | tt | rise | 2139 | 1775 | 1502 | -29.8 % |
+| ripple8_fa_1 | tt | fall | 3478 | 3400 | 3149 | -9.5 % |
+| ripple8_fa_1 | ss | rise | 3325 | 2905 | 2825 | -15.0 % |
+| ripple8_fa_1 | ss | fall | 5708 | 5732 | 7038 | +23.3 % |
+| ripple4_fa28_1 | tt | rise | 1225 | 1040 | 980 | -20.0 % |
+| ripple4_fa28_1 | tt | fall | 1489 | 1427 | 1440 | -3.3 % |
+| ripple4_fa28_1 | ss | rise | 1995 | 1752 | 1655 | -17.1 % |
+| ripple4_fa28_1 | ss | fall | 2291 | 2237 | 2236 | -2.4 % |
+| ripple8_fa28_1 | tt | rise | 2346 | 2015 | 1864 | -20.5 % |
+| ripple8_fa28_1 | tt | fall | 2931 | 2804 | 2826 | -3.6 % |
+| ripple8_fa28_1 | ss | rise | 3832 | 3408 | 3165 | -17.4 % |
+| ripple8_fa28_1 | ss | fall | 4512 | 4416 | 4396 | -2.6 % |
+| ripple4_fa16_1 | tt | rise | 1289 | 882 | 514 | -60.1 % |
+| ripple4_fa16_1 | tt | fall | 634 | 444 | 402 | -36.7 % |
+| ripple4_fa16_1 | ss | rise | 2133 | 1505 | 918 | -57.0 % |
+| ripple4_fa16_1 | ss | fall | 1078 | 780 | 666 | -38.2 % |
+| ripple8_fa16_1_buf4 | tt | rise | 2700 | 2030 | 1024 | -62.1 % |
+| ripple8_fa16_1_buf4 | tt | fall | 1407 | 1051 | 882 | -37.3 % |
+| ripple8_fa16_1_buf4 | ss | rise | 4590 | 3470 | 1944 | -57.6 % |
+| ripple8_fa16_1_buf4 | ss | fall | 2469 | 1877 | 1508 | -38.9 % |
 <!-- sta table: end -->
 
 **fa16_1 (our Liberty): OpenSTA is 59-64 % under the simulated rising carry, 32-39 % under the
