@@ -74,8 +74,8 @@ outputs swapped (caught by the simulation) and the 4-bit fa28_1 chain with its S
 cores (`taskset -c 4,5`, `--nproc 2`, load 6-9 of 8 cores), the three 4-bit chains: one block each
 (before issue 24) 387 s wall, 581 s CPU (ORFS 77 + 51 + 51 s); one block for all, 268 s wall, 459 s
 CPU (one ORFS run of 81 s, one sign-off of 16 s, two OpenSTA sessions, the same 18 ngspice runs).
-fa16_1 (TG carry, not restored) is listed as `fa16_1 4` and `fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4`: ripple4_fa16_1 passes unbuffered (in `make test`, about
-4 more minutes), but unbuffered at 8 bits the carry did not settle within three OpenSTA worst delays
+fa16_1 (TG carry, not restored) is listed as `fa16_1 4` and `fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4`: ripple4_fa16_1 passes unbuffered (in `make test`, a
+chain of the one 4-bit block), but unbuffered at 8 bits the carry did not settle within three OpenSTA worst delays
 (COUT `x` on the carry-propagate vector at tt and ss), because OpenSTA sums per-stage arcs while
 eight transmission gates in series form one RC line: STA was 64 % under the simulated CIN->COUT
 rise already at 4 bits (`docs/m2_chains.md`). One kit buffer after bit 3 restores the carry.

@@ -166,7 +166,8 @@ bits; the lab sheet (`labs/fa16_1/README.md`) says so; the generated datasheet d
 
 **fa28_1 (our Liberty).** The falling carry agrees within 3.9-5.4 %. The rising carry is 18-22 %
 slower in the RC simulation than OpenSTA says, and the cause is measured: against the C-only
-extraction of the same routed block OpenSTA is within 6.4-7.6 % (4 bits: tt 938 against 1007 ps,
+extraction of the same routed block (measured when each chain was a block of its own) OpenSTA is
+within 6.4-7.6 % (4 bits: tt 938 against 1007 ps,
 ss 1587 against 1695 ps; 8 bits: 1896 / 2052, 3216 / 3464), and the RC extraction is 17.6 % (tt) and
 14.1 % (ss) slower than the C-only one on the rising carry at both widths, 3-6 % on the falling one.
 Our Liberty is characterized on each cell's C-only extraction (`pex_spice`, src/views/cell.rs), so
