@@ -36,10 +36,11 @@ every lab share one parallel pool, KLayout checks a submission's placements in o
 (`scripts/signoff/klayout_drc_many.rb`), the abutment array is checked by the kit deck
 hierarchically, a damaged chain simulates only its first corner (tt rejects it), and the block
 flows run two at a time. The latest run, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`
-on a fresh clone of 2026-12-17 (commit bb5e385) with the machine's six other cores busy (load
-8-10), passed in 2852 s (48 min): set-up with Debian's Rust and the crates 164 s, build 380 s,
-unit tests 2 s (119), integration tests 1623 s (103, none ignored), cells 10 s, block flows 673 s
-(nine flows, two at a time, one core each); `git status` was clean after it.
+on a fresh clone of 2026-12-17 (commit 4e97dc0) with the machine's other cores busy (load 4-11),
+passed in 3076 s (51 min): set-up with Debian's Rust and the crates 248 s, build 508 s, unit
+tests 2 s (155), integration tests 1695 s (120, none ignored), cells 7 s, block flows 616 s
+(nine flows, two at a time, one core each); `git status` was clean after it. Where the time
+goes, and what one more cell costs: docs/bench/ci.md.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one
