@@ -39,8 +39,7 @@ flows run two at a time. The latest run, `HOME=$(mktemp -d) CI=true taskset -c 0
 on a fresh clone of 2026-12-17 (commit 4e97dc0) with the machine's other cores busy (load 4-11),
 passed in 3076 s (51 min): set-up with Debian's Rust and the crates 248 s, build 508 s, unit
 tests 2 s (155), integration tests 1695 s (120, none ignored), cells 7 s, block flows 616 s
-(nine flows, two at a time, one core each); `git status` was clean after it. Where the time
-goes, and what one more cell costs: docs/bench/ci.md.
+(nine flows, two at a time, one core each); `git status` was clean after it.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one
