@@ -36,11 +36,12 @@ topic; `cargo test --release --test integration grade_cases::` runs one), the gr
 every lab share one parallel pool, KLayout checks a submission's placements in one process
 (`scripts/signoff/klayout_drc_many.rb`), the abutment array is checked by the kit deck
 hierarchically, a damaged chain simulates only its first corner (tt rejects it), and the block
-flows run two at a time. The latest run, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`
-on a fresh clone of 2026-12-17 (commit 4e97dc0) with the machine's other cores busy (load 4-11),
-passed in 3076 s (51 min): set-up with Debian's Rust and the crates 248 s, build 508 s, unit
-tests 2 s (155), integration tests 1695 s (120, none ignored), cells 7 s, block flows 616 s
-(nine flows, two at a time, one core each); `git status` was clean after it.
+flows run two at a time. The latest run, `HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`
+on a fresh clone of 2026-12-17 (commit c948b53) beside a second CI run on two other cores (load
+3-5), passed in 2988 s (50 min): set-up with Debian's Rust and the crates 218 s, build 490 s,
+unit tests 2 s (157), integration tests 1610 s (126, none ignored), cells 9 s, block flows 659 s
+(seven flows, two at a time, one core each; the one 4-bit chains block, 532 s, is the longest);
+`git status` was clean after it.
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one
