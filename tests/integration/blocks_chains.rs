@@ -1,5 +1,5 @@
 //! The split of a block of several ripple-carry chains (blocks/chains/flow.py, split_netlist) into
-//! each chain's part, on a hand-written flat netlist of two 2-bit chains (tests/cases/chain_split/):
+//! each chain's part, on a hand-written flat netlist of two 2-bit chains ([`BLOCK`], written by the test):
 //! each part holds its chain's devices and resistors under the chain's own port names, the supply
 //! network, and its capacitors, one to the other chain grounded. A device on no chain's port, and
 //! the ports of two chains on one net, stop the split with a message naming them.
@@ -10,7 +10,21 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// split_netlist on tests/cases/chain_split/<case>.rc.spice, parts written into a folder of the
+/// Two 2-bit chains side by side, a hand-written stand-in for a flat extraction; each case
+/// adds one line before `.ends` ([`case_line`]).
+const BLOCK: &str = "* Two 2-bit chains side by side, a hand-written stand-in for a flat extraction (tests/integration/blocks_chains.rs)\n.subckt ripple2_chains_flat fa_1_A0 fa_1_A1 fa_1_B0 fa_1_B1 fa_1_CIN fa_1_S0 fa_1_S1 fa_1_COUT fa28_1_A0\n+ fa28_1_A1 fa28_1_B0 fa28_1_B1 fa28_1_CIN fa28_1_S0 fa28_1_S1 fa28_1_COUT VPWR VGND\nX0 fa_1_S0 fa_1_A0 VGND VGND sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15\nX1 fa_1_S0 fa_1_A0 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt ad=0.1 w=0.42 l=0.15\nR0 fa_1_S0 fa_1_S0.t1 12.5\nX2 fa28_1_S0 fa28_1_A0 VGND.t3 VGND sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15\nR1 VGND VGND.t3 0.5\nX3 VGND VPWR VGND VGND sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15\nC0 fa_1_S0.t1 fa28_1_S0 0.1f\nC1 fa_1_A0 VGND 0.2f\n.ends\n";
+
+/// The line a case adds: a device on no chain's port, or a resistor joining two chains' ports.
+fn case_line(case: &str) -> &'static str {
+    match case {
+        "block" => "",
+        "block_orphan" => "X4 a_12_34# a_90_12# a_56_78# VGND sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15\n",
+        "block_short" => "R2 fa_1_COUT fa28_1_CIN 3.0\n",
+        other => panic!("no case {other}"),
+    }
+}
+
+/// split_netlist on [`BLOCK`] with the case's line, written with the parts into a folder of the
 /// case: (standard output: the problem and the grounded counts, the part of each chain by id).
 fn split(case: &str) -> (String, Vec<(String, String)>) {
     let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("blocks_chains").join(case);
@@ -18,6 +32,10 @@ fn split(case: &str) -> (String, Vec<(String, String)>) {
         std::fs::remove_dir_all(&out).unwrap();
     }
     std::fs::create_dir_all(&out).unwrap();
+    let spice = out.join(format!("{case}.rc.spice"));
+    std::fs::write(&spice, BLOCK.replace(".ends\n", &format!("{}.ends\n", case_line(case)))).unwrap();
+    let parts_dir = out.join("parts");
+    std::fs::create_dir_all(&parts_dir).unwrap();
     let script = format!(
         "import sys\nsys.dont_write_bytecode = True\nsys.path.insert(0, {chains:?})\nimport flow\n\
          cells = [flow.Cell({root:?}, 'sky130_fd_sc_hd__fa_1', 2), flow.Cell({root:?}, 'fa28_1', 2)]\n\
@@ -26,15 +44,15 @@ fn split(case: &str) -> (String, Vec<(String, String)>) {
          print('problem', problem)\nprint('grounded', sorted(grounded.items()))\n",
         chains = root().join("blocks/chains").display().to_string(),
         root = root().display().to_string(),
-        spice = root().join(format!("tests/cases/chain_split/{case}.rc.spice")).display().to_string(),
-        out = out.display().to_string(),
+        spice = spice.display().to_string(),
+        out = parts_dir.display().to_string(),
     );
     let python = root().join(".venv/bin/python");
     assert!(python.is_file(), "{} is missing: scripts/install.sh makes it", python.display());
     let run = Command::new(&python).args(["-c", &script]).output().expect("the venv's python starts");
     let stdout = String::from_utf8_lossy(&run.stdout).into_owned();
     assert!(run.status.success(), "{stdout}{}", String::from_utf8_lossy(&run.stderr));
-    let mut parts: Vec<(String, String)> = std::fs::read_dir(&out)
+    let mut parts: Vec<(String, String)> = std::fs::read_dir(&parts_dir)
         .unwrap()
         .map(|e| e.unwrap().path())
         .map(|p| (p.file_stem().unwrap().to_string_lossy().into_owned(), std::fs::read_to_string(&p).unwrap()))
