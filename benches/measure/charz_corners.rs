@@ -3,7 +3,6 @@
 //! times with ngspice's simulation share, nine libraries read cleanly by OpenSTA and
 //! OpenROAD, and the interpolation check on every arc at tt.
 use crate::charz_support as support;
-use crate::liberty_support;
 
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::interpolation::{check_point, segment_midpoint};
@@ -31,7 +30,7 @@ pub fn all_corners_7x7_benchmark() {
     let libraries = write_libraries(&dir.join("lib"), &outcomes).unwrap();
     assert_eq!(libraries.len(), 9);
     for library in &libraries {
-        let violations = liberty_support::transition_violations(&liberty_support::read_back(library));
+        let violations = liberty_readback::transition_violations(&liberty_readback::read_back(library));
         assert!(violations.is_empty(), "{violations:?}");
         let name = library.file_stem().unwrap().to_str().unwrap();
         support::assert_sta_and_openroad_read_cleanly(library, name, 3);

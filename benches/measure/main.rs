@@ -18,8 +18,6 @@ mod charz_support;
 #[allow(dead_code)]
 #[path = "../../tests/integration/grade_support.rs"]
 mod grade_support;
-#[path = "../../tests/integration/liberty_support.rs"]
-mod liberty_support;
 #[path = "../../tests/integration/model_probe.rs"]
 mod model_probe;
 #[allow(dead_code)]

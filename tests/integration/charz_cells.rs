@@ -2,7 +2,6 @@
 //! parallel runner: timing senses, one library read cleanly by OpenSTA and OpenROAD and
 //! usable for timing, Verilog models checked with iverilog, and failed measurements named.
 use crate::charz_support as support;
-use crate::liberty_support;
 
 use gatelabs::charz::arcs::TimingSense;
 use gatelabs::charz::corner::Corner;
@@ -36,7 +35,7 @@ fn fixture() -> &'static Fixture {
         let library = write_libraries(&dir.join("lib"), &outcomes)
             .unwrap()
             .remove(0);
-        liberty_support::read_back(&library);
+        liberty_readback::read_back(&library);
         let cells = outcomes.into_iter().map(|o| o.result.unwrap()).collect();
         Fixture {
             dir,

@@ -2,7 +2,6 @@
 //! library, a Liberty that OpenSTA and OpenROAD read without complaint, the interpolation
 //! check passing on our library and catching a damaged copy.
 use crate::charz_support as support;
-use crate::liberty_support;
 
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::interpolation::{check_point, segment_midpoint};
@@ -30,7 +29,7 @@ fn fixture() -> &'static Fixture {
         println!("inv_1 tt: {:?}", result.timing);
         let library =
             write_library(&dir.join("lib"), &Corner::typical(), &[result.clone()]).unwrap();
-        liberty_support::read_back(&library);
+        liberty_readback::read_back(&library);
         Fixture {
             options,
             result,
@@ -134,7 +133,7 @@ fn interpolation_check_passes_on_a_7x7_library_and_catches_a_halved_table() {
     let result = characterize(&cell, &corner, &options).unwrap();
     println!("inv_1 7x7 tt: {:?}", result.timing);
     let library = write_library(&dir.join("lib"), &corner, &[result.clone()]).unwrap();
-    let violations = liberty_support::transition_violations(&liberty_support::read_back(&library));
+    let violations = liberty_readback::transition_violations(&liberty_readback::read_back(&library));
     assert!(violations.is_empty(), "{violations:?}");
     let (slew, load) = (
         segment_midpoint(&result.grid.slews_ns, 3),

@@ -24,7 +24,6 @@ mod grade_cli;
 mod grade_labs;
 mod grade_quality;
 mod grade_support;
-mod liberty_support;
 mod m3_lsup;
 mod model_probe;
 mod models;

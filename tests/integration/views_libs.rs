@@ -24,11 +24,11 @@ use gatelabs::views::library::{
 };
 use gatelabs::views::cell_libs;
 use gatelabs::views::passgate;
+use liberty_readback::liberty_db::{Cell, DefaultCtx, Pin};
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 use std::time::Instant;
 use crate::views_support;
-use crate::liberty_support;
 use views_support::{covered_cells, library_cells, merged_lib_dir, root};
 
 /// The merged per-corner libraries.
@@ -102,7 +102,7 @@ fn committed_tt_and_ss_cell_files_equal_regenerated_ones() {
             let committed = std::fs::read_to_string(&committed_path)
                 .unwrap_or_else(|_| panic!("{shown} is not committed: run make temps"));
             let fresh = std::fs::read_to_string(&fresh_path).unwrap();
-            liberty_support::read_back(&fresh_path);
+            liberty_readback::read_back(&fresh_path);
             assert!(
                 committed == fresh,
                 "{shown} differs from the regenerated one (run make temps): {}",
@@ -402,9 +402,8 @@ fn json_differences(path: &str, a: &serde_json::Value, b: &serde_json::Value, ou
 
 /// Every value (area, leakage, pg_pins, pins, arcs, every table) where `cell` read by
 /// liberty-db from `merged` differs from the same cell read from `alone`; empty when equal.
-fn cell_value_differences(merged: &liberty_support::Lib, alone: &liberty_support::Lib, cell: &str) -> Vec<String> {
-    let find = |l: &liberty_support::Lib| l.cell.iter().find(|c| c.name == cell).map(|c| serde_json::to_value(c).unwrap());
-    match (find(merged), find(alone)) {
+fn cell_value_differences(merged: &liberty_readback::Lib, alone: &liberty_readback::Lib, cell: &str) -> Vec<String> {
+    match (liberty_readback::cell_json(merged, cell), liberty_readback::cell_json(alone, cell)) {
         (Some(a), Some(b)) => {
             let mut out = Vec::new();
             json_differences(cell, &a, &b, &mut out);
@@ -425,7 +424,7 @@ fn merged_libraries_hold_every_value_of_the_cell_files_and_split_back_into_them(
     for corner in Corner::all() {
         let merged_path = lib_dir().join(corner.library_file_name());
         let merged_text = std::fs::read_to_string(&merged_path).unwrap();
-        let merged = liberty_support::read_back(&merged_path);
+        let merged = liberty_readback::read_back(&merged_path);
         let groups = cell_libs::split(&merged_text, &corner, &merged_path).unwrap();
         assert_eq!(groups.len(), cells.len());
         assert_eq!(cell_libs::merged_text(&corner, &groups).unwrap(), merged_text, "merge(split(merged)) is not the merged library");
@@ -439,8 +438,8 @@ fn merged_libraries_hold_every_value_of_the_cell_files_and_split_back_into_them(
                 merged_path.display(),
                 path.display()
             );
-            let alone = liberty_support::read_back(&path);
-            let header = |l: &liberty_support::Lib| format!(
+            let alone = liberty_readback::read_back(&path);
+            let header = |l: &liberty_readback::Lib| format!(
                 "{:?} {:?} {:?} {:?} {:?} {:?} {:?} {:?} {:?} {:?}",
                 l.time_unit, l.voltage_unit, l.current_unit, l.capacitive_load_unit, l.leakage_power_unit,
                 l.nom_process, l.nom_temperature, l.nom_voltage, l.default_operating_conditions, l.operating_conditions.iter().map(|o| o.name.clone()).collect::<Vec<_>>()
@@ -454,7 +453,7 @@ fn merged_libraries_hold_every_value_of_the_cell_files_and_split_back_into_them(
     println!("{compared} cell files: every value equal in the merged libraries, split back byte for byte");
     // Damaged copy: the first cell_rise value of the tt file of the first cell with arcs, changed.
     let corner = Corner::typical();
-    let merged = liberty_support::read_back(&lib_dir().join(corner.library_file_name()));
+    let merged = liberty_readback::read_back(&lib_dir().join(corner.library_file_name()));
     let (dir, text) = cells
         .iter()
         .map(|d| (d, std::fs::read_to_string(cell_libs::library_path(d, &corner)).unwrap()))
@@ -469,7 +468,7 @@ fn merged_libraries_hold_every_value_of_the_cell_files_and_split_back_into_them(
     let damaged_path = cell_libs::library_path(&damaged, &corner);
     std::fs::write(&damaged_path, format!("{}{bumped}{}", &text[..start], &text[end..])).unwrap();
     let name = format!("gatelabs__{}", dir.file_name().unwrap().to_string_lossy());
-    let diff = cell_value_differences(&merged, &liberty_support::read_back(&damaged_path), &name);
+    let diff = cell_value_differences(&merged, &liberty_readback::read_back(&damaged_path), &name);
     println!("damaged copy: {diff:?}");
     assert!(diff.len() == 1 && diff[0].contains("cell_rise"), "one changed table value must show as one difference: {diff:?}");
 }
@@ -640,7 +639,7 @@ fn opensta_times_a_netlist_of_our_cells() {
 
 /// The first arc of `cell` in `library` that holds in one side state: (input, output, state).
 fn first_state_arc(library: &Path, cell: &str) -> Option<(String, String, InputState)> {
-    let lib = liberty_support::read_back(library);
+    let lib = liberty_readback::read_back(library);
     let c = lib.cell.iter().find(|c| c.name == cell)?;
     c.pin.iter().find_map(|p| {
         let t = p.timing.iter().find(|t| t.when.is_some())?;
@@ -699,14 +698,14 @@ fn one_state_dependent_arc_per_cell_resimulated_at_ss_n40c_and_a_halved_one_fail
 #[test]
 fn every_library_reads_back_in_liberty_db_with_the_kits_structure() {
     let kit_path = tool::sky130a().join("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
-    let kit = liberty_support::Lib::parse_lib(&std::fs::read_to_string(&kit_path).unwrap(), None).unwrap();
+    let kit = liberty_readback::parse(&std::fs::read_to_string(&kit_path).unwrap()).unwrap();
     let kit_cell = kit.cell.iter().find(|c| c.name == "sky130_fd_sc_hd__mux2i_1").unwrap();
-    let pg = |c: &liberty_db::Cell<liberty_db::DefaultCtx>| {
+    let pg = |c: &Cell<DefaultCtx>| {
         let mut v: Vec<String> = c.pg_pin.iter().map(|p| format!("{} {:?} {}", p.name, p.pg_type, p.voltage_name)).collect();
         v.sort();
         v
     };
-    let present = |p: &liberty_db::Pin<liberty_db::DefaultCtx>| {
+    let present = |p: &Pin<DefaultCtx>| {
         [
             ("capacitance", p.capacitance.is_some()),
             ("max_transition", p.max_transition.is_some()),
@@ -724,16 +723,16 @@ fn every_library_reads_back_in_liberty_db_with_the_kits_structure() {
     let kit_output = present(kit_cell.pin.iter().find(|p| p.name == "Y").unwrap());
     for corner in Corner::all() {
         let path = lib_dir().join(corner.library_file_name());
-        let ours = liberty_support::read_back(&path);
+        let ours = liberty_readback::read_back(&path);
         let name = corner.library_file_name();
-        let units = |l: &liberty_support::Lib| {
+        let units = |l: &liberty_readback::Lib| {
             format!(
                 "{:?} {:?} {:?} {:?} {:?} {:?} {:?}",
                 l.time_unit, l.voltage_unit, l.current_unit, l.capacitive_load_unit, l.pulling_resistance_unit, l.leakage_power_unit, l.delay_model
             )
         };
         assert_eq!(units(&ours), units(&kit), "{name}: units");
-        let thresholds = |l: &liberty_support::Lib| {
+        let thresholds = |l: &liberty_readback::Lib| {
             [
                 l.input_threshold_pct_rise, l.input_threshold_pct_fall, l.output_threshold_pct_rise, l.output_threshold_pct_fall,
                 l.slew_lower_threshold_pct_rise, l.slew_lower_threshold_pct_fall, l.slew_upper_threshold_pct_rise, l.slew_upper_threshold_pct_fall,
@@ -766,7 +765,7 @@ fn every_library_reads_back_in_liberty_db_with_the_kits_structure() {
                 state_arcs += pin.timing.iter().filter(|t| t.when.is_some() && t.sdf_cond.is_some()).count();
             }
         }
-        let violations = liberty_support::transition_violations(&ours);
+        let violations = liberty_readback::transition_violations(&ours);
         assert!(violations.is_empty(), "{name}:\n{}", violations.join("\n"));
         println!("{name}: read by liberty-db, kit units/thresholds/pg_pins, {state_arcs} state arcs, no transition above max_transition within the limits");
     }
@@ -778,7 +777,7 @@ fn a_max_capacitance_raised_to_the_largest_load_fails_the_transition_check() {
     let corner = Corner::new(gatelabs::charz::corner::Process::Ss, 125.0);
     let path = lib_dir().join(corner.library_file_name());
     let text = std::fs::read_to_string(&path).unwrap();
-    let lib = liberty_support::read_back(&path);
+    let lib = liberty_readback::read_back(&path);
     let mut damaged = text.clone();
     for cell in lib.cell.iter() {
         for pin in cell.pin.iter().filter(|p| !p.timing.is_empty()) {
@@ -791,7 +790,7 @@ fn a_max_capacitance_raised_to_the_largest_load_fails_the_transition_check() {
     let out = tmp("views_libs/damaged_max_cap.lib");
     std::fs::create_dir_all(out.parent().unwrap()).unwrap();
     std::fs::write(&out, damaged).unwrap();
-    let violations = liberty_support::transition_violations(&liberty_support::read_back(&out));
+    let violations = liberty_readback::transition_violations(&liberty_readback::read_back(&out));
     println!("{} violations, first: {:?}", violations.len(), violations.first());
     assert!(!violations.is_empty(), "raising max_capacitance to the largest load was not seen");
 }
@@ -801,7 +800,7 @@ fn a_max_capacitance_raised_to_the_largest_load_fails_the_transition_check() {
 #[test]
 fn opensta_picks_the_state_arc_under_case_analysis() {
     let library = lib_dir().join(Corner::typical().library_file_name());
-    let lib = liberty_support::read_back(&library);
+    let lib = liberty_readback::read_back(&library);
     let (slew, load) = (0.1, 0.01);
     let dir = tmp("views_libs/sta_states");
     std::fs::create_dir_all(&dir).unwrap();

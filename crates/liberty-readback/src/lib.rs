@@ -1,9 +1,24 @@
 //! Reading written Liberty back with the `liberty-db` crate, a complete Liberty model that
 //! shares no code with our writer or our small reader, and the checks made on what it reads.
+//! A crate of its own (used by the integration tests and the measurement bench) because
+//! liberty-db's parser is generic: each crate that calls it compiles the whole parser again,
+//! which took most of each test binary's build.
+pub use liberty_db;
 use liberty_db::{DefaultCtx, Library};
 use std::path::Path;
 
 pub type Lib = Library<DefaultCtx>;
+
+/// Parse Liberty `text` (a library that may use attributes liberty-db does not know, as the
+/// kit's do).
+pub fn parse(text: &str) -> Result<Lib, String> {
+    Lib::parse_lib(text, None).map_err(|e| format!("{e:?}"))
+}
+
+/// Every value liberty-db read of cell `name` in `lib`, as JSON (to compare two readings).
+pub fn cell_json(lib: &Lib, name: &str) -> Option<serde_json::Value> {
+    lib.cell.iter().find(|c| c.name == name).map(|c| serde_json::to_value(c).expect("a cell serializes"))
+}
 
 /// Parse `path` with liberty-db; panics naming the file if it does not parse or uses an
 /// attribute liberty-db does not know (a misspelled or made-up attribute).
