@@ -31,6 +31,13 @@ impl InterpolationCheck {
     pub fn passes(&self) -> bool {
         self.relative_error() <= TOLERANCE
     }
+
+    /// The same check against another copy of the library (a damaged one, in the tests):
+    /// the circuit and the point are the same, so the simulation is not run again.
+    pub fn against(&self, spec: &CellSpec, library: &Path, input: &str, output: &str, when: Option<&InputState>) -> Result<InterpolationCheck> {
+        let interpolated = table_value(spec, library, input, output, when, self.table, self.slew_ns, self.load_pf)?;
+        Ok(InterpolationCheck { interpolated, ..self.clone() })
+    }
 }
 
 /// The geometric midpoint of index segment `k` (between `index[k]` and `index[k+1]`).
@@ -54,17 +61,8 @@ pub fn check_point(
     load_pf: f64,
     options: &CharOptions,
 ) -> Result<InterpolationCheck> {
-    let text = std::fs::read_to_string(library)
-        .with_context(|| format!("reading {}", library.display()))?;
+    let interpolated = table_value(spec, library, input, output, when, kind, slew_ns, load_pf)?;
     let condition = when.map(state_condition);
-    let table = state_timing_table(
-        &Group::parse(&text)?,
-        &spec.name,
-        output,
-        input,
-        condition.as_deref(),
-        kind.liberty_name(),
-    )?;
     let job = Job::new(spec, *corner, options.table_size)?;
     let arc = job
         .arcs
@@ -84,7 +82,34 @@ pub fn check_point(
         table: kind,
         slew_ns,
         load_pf,
-        interpolated: table.interpolate(slew_ns, load_pf),
+        interpolated,
         simulated: ArcTiming::worst(&outcomes, kind)?,
     })
+}
+
+/// Table `kind` of arc `input`->`output` of `spec` (the arc of side state `when`, None: the
+/// default arc) in the Liberty file `library`, interpolated at (`slew_ns`, `load_pf`).
+#[allow(clippy::too_many_arguments)]
+fn table_value(
+    spec: &CellSpec,
+    library: &Path,
+    input: &str,
+    output: &str,
+    when: Option<&InputState>,
+    kind: TableKind,
+    slew_ns: f64,
+    load_pf: f64,
+) -> Result<f64> {
+    let text = std::fs::read_to_string(library)
+        .with_context(|| format!("reading {}", library.display()))?;
+    let condition = when.map(state_condition);
+    let table = state_timing_table(
+        &Group::parse(&text)?,
+        &spec.name,
+        output,
+        input,
+        condition.as_deref(),
+        kind.liberty_name(),
+    )?;
+    Ok(table.interpolate(slew_ns, load_pf))
 }

@@ -139,6 +139,7 @@ fn interpolation_check_passes_on_a_7x7_library_and_catches_a_halved_table() {
         segment_midpoint(&result.grid.slews_ns, 3),
         segment_midpoint(&result.grid.loads_pf, 3),
     );
+    let mut cell_fall = None;
     for kind in [
         TableKind::CellRise,
         TableKind::CellFall,
@@ -151,6 +152,9 @@ fn interpolation_check_passes_on_a_7x7_library_and_catches_a_halved_table() {
         .unwrap();
         println!("ours: {check:?} error {:.3}", check.relative_error());
         assert!(check.passes(), "{check:?}");
+        if kind == TableKind::CellFall {
+            cell_fall = Some(check);
+        }
     }
 
     let mut damaged = result.clone();
@@ -161,19 +165,8 @@ fn interpolation_check_passes_on_a_7x7_library_and_catches_a_halved_table() {
         .flatten()
         .for_each(|v| *v /= 2.0);
     let damaged_lib = write_library(&dir.join("damaged"), &corner, &[damaged]).unwrap();
-    let bad = check_point(
-        &cell,
-        &corner,
-        &damaged_lib,
-        "A",
-        "Y",
-        None,
-        TableKind::CellFall,
-        slew,
-        load,
-        &options,
-    )
-    .unwrap();
+    // The same simulated point against the damaged table.
+    let bad = cell_fall.unwrap().against(&cell, &damaged_lib, "A", "Y", None).unwrap();
     println!("damaged: {bad:?} error {:.3}", bad.relative_error());
     assert!(!bad.passes(), "halved table not caught: {bad:?}");
 }

@@ -13,9 +13,8 @@ use gatelabs::charz::interpolation::{check_point, segment_midpoint};
 use gatelabs::charz::function::{sdf_condition, state_condition, InputState};
 use gatelabs::charz::liberty_reader::{state_timing_table, Group};
 use gatelabs::charz::procedures::TableKind;
-use gatelabs::charz::runner::{all_jobs, characterize_all, write_libraries};
 use gatelabs::charz::table::TableSize;
-use gatelabs::charz::{CellSpec, CharOptions, OutputSpec, SupplyPins};
+use gatelabs::charz::{CellSpec, CharOptions};
 use gatelabs::tool;
 use gatelabs::views::cell::PreparedCell;
 use gatelabs::views::datasheet_corners;
@@ -119,18 +118,8 @@ fn committed_tt_and_ss_cell_files_equal_regenerated_ones() {
     }
 }
 
-/// Check `cell_rise` of `input`->`output` at tt at the midpoint of index segment (3, 3) of the table.
-fn check(
-    spec: &CellSpec,
-    library: &Path,
-    input: &str,
-    output: &str,
-    work: &Path,
-) -> gatelabs::charz::interpolation::InterpolationCheck {
-    check_at(spec, &Corner::typical(), library, input, output, None, work)
-}
-
-/// [`check`] at `corner`, of the arc that holds in side state `when` (None: the default arc).
+/// Re-simulates `cell_rise` of `input`->`output` at `corner` at the midpoint of index
+/// segment (3, 3) of its table, of the arc that holds in side state `when` (None: the default arc).
 fn check_at(
     spec: &CellSpec,
     corner: &Corner,
@@ -182,11 +171,6 @@ fn first_arc(library: &Path, cell: &str) -> Option<(String, String)> {
         Some((t.attribute("related_pin")?.to_string(), p.args[0].clone()))
     });
     arc
-}
-
-/// A copy of `library` with the values of the first `cell_rise` table of `cell` halved.
-fn halve_first_delay(library: &Path, cell: &str, out: &Path) -> PathBuf {
-    halve_delay(library, cell, None, out)
 }
 
 /// A copy of `library` with the `cell_rise` values of `cell`'s arc in side state `when`
@@ -246,7 +230,7 @@ fn holds_and_a_halved_copy_fails(
     );
     assert!(c.passes(), "{c:?}");
     let damaged = halve_delay(library, &spec.name, when, &work.join("damaged").join(library.file_name().unwrap()));
-    let d = check_at(spec, corner, &damaged, input, output, when, &work.join("check_damaged"));
+    let d = c.against(spec, &damaged, input, output, when).unwrap();
     println!("  halved copy: error {:.1} %", 100.0 * d.relative_error());
     assert!(!d.passes(), "a halved delay passed: {d:?}");
 }
@@ -289,44 +273,6 @@ fn one_arc_per_cell_resimulated_lands_within_ten_percent_and_a_halved_delay_fail
             }
         }
     }
-}
-
-/// The same check on a kit stand-in (inv_1 netlist, characterized here), so that both the
-/// pass and the halved-delay failure are shown even while no committed cell has arcs.
-#[test]
-fn interpolation_check_passes_on_a_fresh_library_and_fails_on_a_halved_delay() {
-    let dir = tmp("views_libs_standin");
-    let _ = std::fs::remove_dir_all(&dir);
-    let spec = CellSpec {
-        name: "sky130_fd_sc_hd__inv_1".into(),
-        inputs: vec!["A".into()],
-        outputs: vec![OutputSpec {
-            name: "Y".into(),
-            function: "!A".into(),
-        }],
-        netlist: tool::sky130a().join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
-        supplies: SupplyPins::default(),
-        area: 3.7536,
-    };
-    let options = CharOptions::new(TableSize::Production7x7, &dir.join("work"));
-    let outcomes = characterize_all(
-        &all_jobs(std::slice::from_ref(&spec), &[Corner::typical()]),
-        &options,
-    )
-    .expect("every tool runs");
-    let library = write_libraries(&dir.join("lib"), &outcomes)
-        .unwrap()
-        .remove(0);
-    let good = check(&spec, &library, "A", "Y", &dir.join("check"));
-    println!(
-        "stand-in inv_1 A->Y: error {:.2} %",
-        100.0 * good.relative_error()
-    );
-    assert!(good.passes(), "{good:?}");
-    let damaged = halve_first_delay(&library, &spec.name, &dir.join("damaged/lib.lib"));
-    let bad = check(&spec, &damaged, "A", "Y", &dir.join("check_damaged"));
-    println!("halved copy: error {:.1} %", 100.0 * bad.relative_error());
-    assert!(!bad.passes(), "{bad:?}");
 }
 
 fn run_tool(program: &str, script: &str, dir: &Path) -> String {
