@@ -35,7 +35,7 @@ impl InterpolationCheck {
     /// The same check against another copy of the library (a damaged one, in the tests):
     /// the circuit and the point are the same, so the simulation is not run again.
     pub fn against(&self, spec: &CellSpec, library: &Path, input: &str, output: &str, when: Option<&InputState>) -> Result<InterpolationCheck> {
-        let interpolated = table_value(spec, library, input, output, when, self.table, self.slew_ns, self.load_pf)?;
+        let interpolated = table_value(library, &spec.name, (input, output), when, self.table, (self.slew_ns, self.load_pf))?;
         Ok(InterpolationCheck { interpolated, ..self.clone() })
     }
 }
@@ -61,7 +61,7 @@ pub fn check_point(
     load_pf: f64,
     options: &CharOptions,
 ) -> Result<InterpolationCheck> {
-    let interpolated = table_value(spec, library, input, output, when, kind, slew_ns, load_pf)?;
+    let interpolated = table_value(library, &spec.name, (input, output), when, kind, (slew_ns, load_pf))?;
     let condition = when.map(state_condition);
     let job = Job::new(spec, *corner, options.table_size)?;
     let arc = job
@@ -87,25 +87,15 @@ pub fn check_point(
     })
 }
 
-/// Table `kind` of arc `input`->`output` of `spec` (the arc of side state `when`, None: the
-/// default arc) in the Liberty file `library`, interpolated at (`slew_ns`, `load_pf`).
-#[allow(clippy::too_many_arguments)]
-fn table_value(
-    spec: &CellSpec,
-    library: &Path,
-    input: &str,
-    output: &str,
-    when: Option<&InputState>,
-    kind: TableKind,
-    slew_ns: f64,
-    load_pf: f64,
-) -> Result<f64> {
+/// Table `kind` of `cell`'s arc `(input, output)` (the arc of side state `when`, None: the
+/// default arc) in the Liberty file `library`, interpolated at `(slew_ns, load_pf)`.
+fn table_value(library: &Path, cell: &str, (input, output): (&str, &str), when: Option<&InputState>, kind: TableKind, (slew_ns, load_pf): (f64, f64)) -> Result<f64> {
     let text = std::fs::read_to_string(library)
         .with_context(|| format!("reading {}", library.display()))?;
     let condition = when.map(state_condition);
     let table = state_timing_table(
         &Group::parse(&text)?,
-        &spec.name,
+        cell,
         output,
         input,
         condition.as_deref(),
