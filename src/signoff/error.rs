@@ -45,6 +45,15 @@ impl SignoffError {
         }
     }
 
+    /// The same error again, for each of several results it stands for: a tool that could
+    /// not be run as itself, any other as the failure of `tool`.
+    pub fn repeated(&self, tool: &str) -> SignoffError {
+        match self {
+            SignoffError::Infrastructure(e) => SignoffError::Infrastructure(e.clone()),
+            other => SignoffError::tool(tool, other.to_string()),
+        }
+    }
+
     pub(crate) fn tool(tool: &str, detail: impl Into<String>) -> SignoffError {
         SignoffError::Tool {
             tool: tool.to_string(),

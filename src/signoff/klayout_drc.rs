@@ -4,22 +4,16 @@
 //! report path against the input's folder, so both are always passed (absolute).
 //! It reports markers in the coordinates of the subcell they fall in, so, as for Magic,
 //! the check runs on a flattened copy of the top cell: markers are then top coordinates.
+//! Several layouts are checked in one run of the deck over them merged ([`super::merge`]);
+//! `scripts/signoff/klayout_drc_many.rb` splits its report back per layout.
 use super::drc::{group, Deck, DrcReport};
-use super::gds_edit::edit_gds;
+use super::merge::{DrcJob, MergedLayout, MERGED_TOP};
 use super::runner::{gds_with_cell, output_dir, run, script, tail};
 use super::{Rect, Result, RuleViolations, SignoffError, Stage};
 use crate::tool;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
-
-/// One layout for [`klayout_drc_batch`]: `top` of `gds`, flattened into
-/// `<out_dir>/flat.gds`, reported in `<out_dir>/klayout_drc.lyrdb`.
-pub struct DrcJob<'a> {
-    pub gds: &'a Path,
-    pub top: &'a str,
-    pub out_dir: &'a Path,
-}
 
 /// The deck on `top` of `gds` as drawn, hierarchy kept: the deck runs in KLayout's deep
 /// mode, which checks each repeated cell once and the places where instances meet, so a
@@ -30,50 +24,51 @@ pub struct DrcJob<'a> {
 pub fn klayout_drc_hierarchical(gds: &Path, top: &str, out_dir: &Path) -> Result<DrcReport> {
     let gds = gds_with_cell(gds, top)?;
     let dir = output_dir(out_dir)?;
-    let mut reports = run_deck(&[(gds, top, dir)], Vec::new(), Instant::now())?;
+    let mut reports = run_deck(&[(gds, top, dir)], Instant::now())?;
     Ok(reports.remove(0))
 }
 
-/// Runs the kit deck on `top` of `gds`, flattened into `<out_dir>/flat.gds`; the report
-/// is `<out_dir>/klayout_drc.lyrdb`.
+/// Runs the kit deck on `top` of `gds`, flattened (`<out_dir>/merged.gds`); the report is
+/// `<out_dir>/klayout_drc.lyrdb`.
 pub fn klayout_drc(gds: &Path, top: &str, out_dir: &Path) -> Result<DrcReport> {
     let mut reports = klayout_drc_batch(&[DrcJob { gds, top, out_dir }])?;
     Ok(reports.remove(0))
 }
 
-/// Runs the kit deck on several layouts in one KLayout process, one after the other
-/// (`scripts/signoff/klayout_drc_many.rb` gives each a fresh DRC engine, as `klayout -r
-/// deck` does): KLayout's start-up, about 2.3 s, is paid once. Reports in job order.
+/// Runs the kit deck once over the layouts of `jobs` merged side by side (in the first job's
+/// folder, [`super::merge`]); each job's report is `<out_dir>/klayout_drc.lyrdb`, its markers
+/// in its own coordinates. Reports in job order.
 pub fn klayout_drc_batch(jobs: &[DrcJob]) -> Result<Vec<DrcReport>> {
-    if jobs.is_empty() {
+    let Some(first) = jobs.first() else {
         return Ok(Vec::new());
-    }
-    let start = Instant::now();
-    let mut inputs = Vec::with_capacity(jobs.len());
-    let mut layouts = Vec::with_capacity(jobs.len());
-    for job in jobs {
-        let gds = gds_with_cell(job.gds, job.top)?;
-        let dir = output_dir(job.out_dir)?;
-        let flat = dir.join("flat.gds");
-        edit_gds(&gds, job.top, &[], &flat)?;
-        inputs.push(gds);
-        layouts.push((flat, job.top, dir));
-    }
-    let flatten = Stage {
-        name: "flatten".into(),
-        seconds: start.elapsed().as_secs_f64(),
     };
-    let mut reports = run_deck(&layouts, vec![flatten], start)?;
-    // Name the layout as given, not its flat copy.
-    for (report, gds) in reports.iter_mut().zip(inputs) {
-        report.gds = gds;
-    }
-    Ok(reports)
+    let merged = MergedLayout::new(jobs, first.out_dir)?;
+    klayout_drc_merged(&merged, jobs, first.out_dir)
 }
 
-/// One KLayout process running the kit deck on each `(gds, top, out_dir)` in turn;
-/// `stages` (e.g. flattening) come before the check in each report's stage list.
-fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], stages: Vec<Stage>, start: Instant) -> Result<Vec<DrcReport>> {
+/// The kit deck once on `merged` (the layouts of `jobs`), run from `dir`; its report split
+/// into each job's `<out_dir>/klayout_drc.lyrdb` by `scripts/signoff/klayout_drc_many.rb`.
+pub fn klayout_drc_merged(merged: &MergedLayout, jobs: &[DrcJob], dir: &Path) -> Result<Vec<DrcReport>> {
+    let start = Instant::now();
+    let dir = output_dir(dir)?;
+    let mut windows = String::new();
+    let mut layouts = Vec::with_capacity(jobs.len());
+    for (job, w) in jobs.iter().zip(&merged.windows) {
+        let out = output_dir(job.out_dir)?;
+        let report = out.join("klayout_drc.lyrdb");
+        // A stale report from an earlier run must not pass for this one.
+        let _ = std::fs::remove_file(&report);
+        windows.push_str(&format!("{} {} {} {} {}\n", w.left, w.right, w.shift, job.top, report.display()));
+        layouts.push((job.gds.to_path_buf(), job.top, out));
+    }
+    let windows_file = dir.join("klayout_drc_windows.txt");
+    std::fs::write(&windows_file, windows).map_err(|e| SignoffError::tool("klayout", format!("{}: {e}", windows_file.display())))?;
+    let run = run_runner(&[format!("merged={}", merged.gds.display()), format!("top_cell={MERGED_TOP}"), format!("windows={}", windows_file.display())], &dir)?;
+    reports(&layouts, &run, &format!("check ({} layouts merged into one run of the deck)", jobs.len()), start)
+}
+
+/// One KLayout process running the kit deck on each `(gds, top, out_dir)` as drawn, in turn.
+fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], start: Instant) -> Result<Vec<DrcReport>> {
     let mut list = String::new();
     for (gds, top, dir) in layouts {
         let report = dir.join("klayout_drc.lyrdb");
@@ -89,22 +84,32 @@ fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], stages: Vec<Stage>, start: Ins
     let run_dir = &layouts[0].2;
     let job_list = run_dir.join("klayout_drc_jobs.txt");
     std::fs::write(&job_list, list).map_err(|e| SignoffError::tool("klayout", format!("{}: {e}", job_list.display())))?;
+    let run = run_runner(&[format!("jobs={}", job_list.display())], run_dir)?;
+    reports(layouts, &run, "check (hierarchy kept)", start)
+}
+
+/// `scripts/signoff/klayout_drc_many.rb` with the kit deck and `defines`, from `dir`.
+fn run_runner(defines: &[String], dir: &Path) -> Result<tool::ToolRun> {
     let deck = tool::sky130a().join("libs.tech/klayout/drc/sky130A_mr.drc");
     let runner = script("klayout_drc_many.rb");
-    let defines = [
+    let mut all = vec![
         format!("deck={}", deck.display()),
-        format!("jobs={}", job_list.display()),
         "feol=1".into(),
         "beol=1".into(),
         "offgrid=1".into(),
         // The deck's threads: the cores this process may use (taskset narrows them), no more.
         format!("thr={}", std::thread::available_parallelism().map_or(1, |n| n.get())),
     ];
+    all.extend_from_slice(defines);
     let mut args = vec!["-b", "-r", runner.to_str().unwrap_or_default()];
-    for define in &defines {
+    for define in &all {
         args.extend(["-rd", define.as_str()]);
     }
-    let run = run("klayout", &args, run_dir)?;
+    run("klayout", &args, dir)
+}
+
+/// The report the runner wrote for each `(gds, top, out_dir)`.
+fn reports(layouts: &[(PathBuf, &str, PathBuf)], run: &tool::ToolRun, how: &str, start: Instant) -> Result<Vec<DrcReport>> {
     let mut reports = Vec::with_capacity(layouts.len());
     for (gds, top, dir) in layouts {
         let report = dir.join("klayout_drc.lyrdb");
@@ -115,11 +120,6 @@ fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], stages: Vec<Stage>, start: Ins
             )
         })?;
         let rules = parse_lyrdb(&xml)?;
-        let mut report_stages = stages.clone();
-        report_stages.push(Stage {
-            name: format!("check ({} layouts in one KLayout run)", layouts.len()),
-            seconds: run.seconds,
-        });
         reports.push(DrcReport {
             deck: Deck::KlayoutMr,
             gds: gds.clone(),
@@ -127,7 +127,7 @@ fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], stages: Vec<Stage>, start: Ins
             total: rules.iter().map(|r| r.count).sum(),
             rules,
             report_file: report,
-            stages: report_stages,
+            stages: vec![Stage { name: how.to_string(), seconds: run.seconds }],
             seconds: start.elapsed().as_secs_f64(),
         });
     }

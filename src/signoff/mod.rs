@@ -1,4 +1,5 @@
-//! Sign-off runners: placement in context, the abutment check, Magic and KLayout DRC, Magic extraction
+//! Sign-off runners: placement in context, the abutment check, Magic and KLayout DRC (one run of
+//! each over many layouts merged side by side), Magic extraction
 //! (with the place of any short between pins), netgen LVS, XOR uniqueness against the kit, and PNG rendering.
 //!
 //! Every runner takes a GDS file plus its top cell name, checks both before starting a
@@ -18,6 +19,7 @@ pub mod kit;
 pub mod klayout_drc;
 pub mod lvs;
 pub mod magic_drc;
+pub mod merge;
 pub mod place;
 pub mod render;
 pub mod short;
@@ -28,7 +30,8 @@ pub use drc::{DrcReport, RuleViolations};
 pub use error::{Result, SignoffError};
 pub use extract::{extract, Extraction};
 pub use gds_edit::{edit_gds, Edit, EditCount};
-pub use klayout_drc::{klayout_drc, klayout_drc_batch, DrcJob};
+pub use klayout_drc::{klayout_drc, klayout_drc_batch};
+pub use merge::{both_decks, DrcJob};
 pub use lvs::{lvs, LvsReport};
 pub use magic_drc::magic_drc;
 pub use place::{abutment_array, beside_kit_rows, tap_wrap, Placement};

@@ -1,7 +1,7 @@
 //! Slow tool tests of the DRC runners and placement wrappers on the kit inv_1 stand-in:
 //! `cargo test --release --test integration signoff_drc::`. Clean in context, dirty when a sliver is drawn.
 use gatelabs::signoff::{
-    self, abutment_array, edit_gds, kit, klayout_drc, klayout_drc_batch, magic_drc, render_png, tap_wrap, Edit, Rect,
+    self, abutment_array, edit_gds, kit, klayout_drc, magic_drc, render_png, tap_wrap, Edit, Rect,
 };
 use gatelabs::tech::GdsLayer;
 use std::path::PathBuf;
@@ -59,6 +59,20 @@ fn a_lone_cell_misses_its_taps_in_magic() {
         .rules
         .iter()
         .all(|r| !r.first.is_empty() && !r.text.is_empty()));
+    // Merged between two tapped copies, the lone cell still misses its taps: no rule reaches
+    // across the gap between merged layouts (a tap within 15 um would satisfy LU.2).
+    let tapped = tap_wrap(&inv_gds(&dir), INV, &dir.join("tapped.gds")).unwrap();
+    let lone = inv_gds(&dir);
+    let out: Vec<_> = (0..3).map(|k| dir.join(format!("batch_{k}"))).collect();
+    let jobs = [
+        signoff::DrcJob { gds: &tapped.gds, top: &tapped.top, out_dir: &out[0] },
+        signoff::DrcJob { gds: &lone, top: INV, out_dir: &out[1] },
+        signoff::DrcJob { gds: &tapped.gds, top: &tapped.top, out_dir: &out[2] },
+    ];
+    let (batch, _) = signoff::both_decks(&jobs, &dir.join("batch")).unwrap();
+    let batch: Vec<_> = batch.into_iter().map(Result::unwrap).collect();
+    assert!(batch[0].is_clean() && batch[2].is_clean(), "{}\n{}", batch[0].summary(), batch[2].summary());
+    assert_eq!(batch[1].summary(), magic.summary(), "the lone cell in a batch");
 }
 
 #[test]
@@ -137,6 +151,18 @@ fn a_batch_of_layouts_keeps_each_ones_violations() {
     let sliver = Edit::Add { layer: MET1, rect: Rect::new(0.30, 0.34, 0.90, 0.60) };
     edit_gds(&inv_gds(&dir), INV, &[sliver], &damaged_gds).unwrap();
     let damaged = tap_wrap(&damaged_gds, INV, &dir.join("damaged.gds")).unwrap();
+    // The damaged layout checked alone by each deck: in a batch its reports must be the same,
+    // markers too (each moved back from where the batch laid the layout).
+    let magic_alone = magic_drc(&damaged.gds, &damaged.top, &dir.join("damaged_magic")).unwrap();
+    let klayout_alone = klayout_drc(&damaged.gds, &damaged.top, &dir.join("damaged_klayout")).unwrap();
+    let markers = |r: &signoff::DrcReport| {
+        let mut m: Vec<String> = r.rules.iter().flat_map(|v| v.first.iter().map(move |b| format!("{} {:.3} {:.3} {:.3} {:.3}", v.rule, b.x1, b.y1, b.x2, b.y2))).collect();
+        m.sort();
+        m
+    };
+    for alone in [&magic_alone, &klayout_alone] {
+        assert!(!markers(alone).is_empty(), "{:?} finds nothing alone", alone.deck);
+    }
     for (order, layouts) in [("clean first", [&clean, &damaged]), ("damaged first", [&damaged, &clean])] {
         let out: Vec<_> = (0..2).map(|i| dir.join(format!("{order}_{i}").replace(' ', "_"))).collect();
         let jobs: Vec<_> = layouts
@@ -144,11 +170,17 @@ fn a_batch_of_layouts_keeps_each_ones_violations() {
             .zip(&out)
             .map(|(p, o)| signoff::DrcJob { gds: &p.gds, top: &p.top, out_dir: o })
             .collect();
-        let reports = klayout_drc_batch(&jobs).unwrap();
-        for (placed, report) in layouts.iter().zip(&reports) {
-            let is_damaged = std::ptr::eq(*placed, &damaged);
-            assert_eq!(report.count("m1.2") > 0, is_damaged, "{order}:\n{}", report.summary());
-            assert_eq!(report.is_clean(), !is_damaged, "{order}:\n{}", report.summary());
+        let (magic, klayout) = signoff::both_decks(&jobs, &dir.join(format!("{order}_merged").replace(' ', "_"))).unwrap();
+        for (reports, alone) in [(magic, &magic_alone), (klayout, &klayout_alone)] {
+            for (placed, report) in layouts.iter().zip(reports) {
+                let report = report.unwrap();
+                let is_damaged = std::ptr::eq(*placed, &damaged);
+                assert_eq!(report.is_clean(), !is_damaged, "{order}, {:?}:\n{}", report.deck, report.summary());
+                if is_damaged {
+                    assert_eq!(markers(&report), markers(alone), "{order}, {:?}: the batch moved the markers", report.deck);
+                    assert_eq!(report.total, alone.total, "{order}, {:?}", report.deck);
+                }
+            }
         }
     }
 }

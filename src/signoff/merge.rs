@@ -1,0 +1,99 @@
+//! Several layouts checked by one run of each DRC deck: every layout's top cell flattened and
+//! laid beside the others in one flat layout (`scripts/signoff/merge_layouts.py`), each deck
+//! run once on it, and each marker handed back to the layout whose x window it lies in, moved
+//! into that layout's own coordinates. A deck's run costs about as much for loading its rules
+//! as for a small cell's shapes (KLayout's some 2.5 s, Magic's about 1 s), so one run over
+//! many small layouts costs little more than their shapes.
+use super::drc::DrcReport;
+use super::runner::{gds_with_cell, output_dir, run_python};
+use super::{Rect, Result, SignoffError};
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+/// The space between two merged layouts, um: more than twice the longest distance a rule of
+/// either deck measures (Magic's LU.3, a diffusion within 15 um of a tap; the kit deck's
+/// dnwell.2, 6.3 um), so no layout sees another, nor a tap of another.
+pub const GAP_UM: f64 = 32.0;
+
+/// The merged layout's top cell.
+pub const MERGED_TOP: &str = "GATELABS_DRC_MERGED";
+
+/// One layout to check: `top` of `gds`, its reports in `out_dir`.
+pub struct DrcJob<'a> {
+    pub gds: &'a Path,
+    pub top: &'a str,
+    pub out_dir: &'a Path,
+}
+
+/// Where one layout lies in the merged layout.
+#[derive(Debug, Clone, Copy, Deserialize)]
+pub struct Window {
+    /// Its x range, um, half the gap wider on each side than its bounding box.
+    pub left: f64,
+    pub right: f64,
+    /// Added to an x in the merged layout, gives the x in the layout's own coordinates.
+    pub shift: f64,
+}
+
+/// Layouts laid side by side in one flat GDS (top cell [`MERGED_TOP`]).
+pub struct MergedLayout {
+    pub gds: PathBuf,
+    /// In job order.
+    pub windows: Vec<Window>,
+}
+
+impl MergedLayout {
+    /// Flattens and lays the jobs' layouts side by side into `<dir>/merged.gds`.
+    pub fn new(jobs: &[DrcJob], dir: &Path) -> Result<MergedLayout> {
+        let dir = output_dir(dir)?;
+        let mut list = String::new();
+        for job in jobs {
+            let gds = gds_with_cell(job.gds, job.top)?;
+            if gds.to_str().is_none_or(|p| p.contains(char::is_whitespace)) || job.top.contains(char::is_whitespace) {
+                return Err(SignoffError::tool("merge_layouts", format!("path {} or cell {} has white space or is not UTF-8", gds.display(), job.top)));
+            }
+            list.push_str(&format!("{} {}\n", gds.display(), job.top));
+        }
+        let jobs_file = dir.join("merged_jobs.txt");
+        std::fs::write(&jobs_file, list).map_err(|e| SignoffError::io(&jobs_file, e))?;
+        let gds = dir.join("merged.gds");
+        let args = [jobs_file.to_str().unwrap_or_default(), &GAP_UM.to_string(), gds.to_str().unwrap_or_default(), MERGED_TOP];
+        let windows: Vec<Window> = run_python("merge_layouts.py", &args, &dir)?;
+        if windows.len() != jobs.len() {
+            return Err(SignoffError::tool("merge_layouts", format!("{} windows for {} layouts", windows.len(), jobs.len())));
+        }
+        Ok(MergedLayout { gds, windows })
+    }
+
+    /// The job whose window holds `marker` (by its middle) and the marker in that job's
+    /// coordinates; an error when no window holds it, which a gap wide enough rules out.
+    pub fn place(&self, marker: Rect) -> Result<(usize, Rect)> {
+        let middle = (marker.x1 + marker.x2) / 2.0;
+        let k = self
+            .windows
+            .iter()
+            .position(|w| middle >= w.left && middle < w.right)
+            .ok_or_else(|| SignoffError::tool("merge_layouts", format!("a marker at x {middle:.3} um lies in no merged layout's window")))?;
+        let shift = self.windows[k].shift;
+        Ok((k, Rect::new(marker.x1 + shift, marker.y1, marker.x2 + shift, marker.y2)))
+    }
+}
+
+/// Both decks on every job, each deck once over the jobs merged in `dir`, side by side: the
+/// Magic reports, then the KLayout ones, in job order. A deck whose run failed gives its error
+/// for every job.
+pub fn both_decks(jobs: &[DrcJob], dir: &Path) -> Result<(Vec<Result<DrcReport>>, Vec<Result<DrcReport>>)> {
+    if jobs.is_empty() {
+        return Ok((Vec::new(), Vec::new()));
+    }
+    let merged = MergedLayout::new(jobs, dir)?;
+    let (magic, klayout) = rayon::join(
+        || super::magic_drc::magic_drc_merged(&merged, jobs, &dir.join("magic")),
+        || super::klayout_drc::klayout_drc_merged(&merged, jobs, &dir.join("klayout")),
+    );
+    let each = |result: Result<Vec<DrcReport>>, tool: &str| match result {
+        Ok(reports) => reports.into_iter().map(Ok).collect(),
+        Err(e) => jobs.iter().map(|_| Err(e.repeated(tool))).collect(),
+    };
+    Ok((each(magic, "magic"), each(klayout, "klayout")))
+}
