@@ -32,35 +32,24 @@ def copy_categories(categories, to, parent)
   end
 end
 
+# The geometry a report value holds (a box, polygon, edge pair, edge, path or text), or nil.
+def geometry(value)
+  %w[box polygon edge_pair edge path text].each do |kind|
+    return value.send(kind) if value.send("is_#{kind}?")
+  end
+  nil
+end
+
 # The value moved by `shift` (a DTrans), or as it is when it has no geometry.
 def moved(value, shift)
-  if value.is_box?
-    RBA::RdbItemValue.new(value.box.transformed(shift))
-  elsif value.is_polygon?
-    RBA::RdbItemValue.new(value.polygon.transformed(shift))
-  elsif value.is_edge_pair?
-    RBA::RdbItemValue.new(value.edge_pair.transformed(shift))
-  elsif value.is_edge?
-    RBA::RdbItemValue.new(value.edge.transformed(shift))
-  elsif value.is_path?
-    RBA::RdbItemValue.new(value.path.transformed(shift))
-  elsif value.is_text?
-    RBA::RdbItemValue.new(value.text.transformed(shift))
-  else
-    value
-  end
+  shape = geometry(value)
+  shape ? RBA::RdbItemValue.new(shape.transformed(shift)) : value
 end
 
 # The x middle of a value's geometry, um (nil without geometry).
 def middle_x(value)
-  box = if value.is_box? then value.box
-        elsif value.is_polygon? then value.polygon.bbox
-        elsif value.is_edge_pair? then value.edge_pair.bbox
-        elsif value.is_edge? then value.edge.bbox
-        elsif value.is_path? then value.path.bbox
-        elsif value.is_text? then RBA::DBox.new(value.text.position, value.text.position)
-        end
-  box && box.center.x
+  shape = geometry(value)
+  shape && shape.bbox.center.x
 end
 
 deck_text = File.read($deck)
