@@ -30,6 +30,7 @@ use lab::Lab;
 use quality::{Quality, ReferenceFigures};
 use rayon::prelude::*;
 use serde::Serialize;
+use crate::signoff::{both_decks, DrcJob};
 use crate::tool::{self, ToolError};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -119,34 +120,29 @@ impl Grader {
     /// Every check of the submission at `path`; also writes `report.txt` and
     /// `report.json` into its scratch folder. An infrastructure error gives no grade.
     pub fn grade(&self, path: &Path) -> Result<Grade, ToolError> {
-        let start = Instant::now();
         let submission = Submission::resolve(path, &self.lab.name, &self.lab.cell);
+        self.start(path, &submission)?.finish()
+    }
+
+    /// A submission's grading up to its DRC checks: its scratch folder made anew, the checks
+    /// before DRC run and its placements among kit cells made.
+    fn start<'a>(&'a self, path: &Path, submission: &'a Submission) -> Result<Started<'a>, ToolError> {
+        let start = Instant::now();
         let work_dir = self.out_dir.join(&self.lab.name).join(&submission.name);
         let _ = std::fs::remove_dir_all(&work_dir);
         let _ = std::fs::create_dir_all(&work_dir);
         let runs_before = tool::runs_started_under(&work_dir);
-        let mut ctx = Context::new(&self.lab, &self.expected, &self.sequence, &submission, work_dir.clone());
-        let checks = checks::run_all(&mut ctx)?;
-        let quality = quality::assess(&checks, &ctx.measured, self.reference.as_ref(), &ReferenceFigures::path(&self.lab));
-        let grade = Grade {
-            lab: self.lab.name.clone(),
-            submission: submission.name.clone(),
-            path: path.to_path_buf(),
-            checks,
-            quality,
-            tool_runs: tool::runs_started_under(&work_dir) - runs_before,
-            seconds: start.elapsed().as_secs_f64(),
-        };
-        let _ = std::fs::write(work_dir.join("report.txt"), report::table(&grade));
-        if let Ok(json) = report::json(&grade) {
-            let _ = std::fs::write(work_dir.join("report.json"), json);
-        }
-        Ok(grade)
+        let mut ctx = Context::new(&self.lab, &self.expected, &self.sequence, submission, work_dir);
+        let checks = checks::run_before_drc(&mut ctx)?;
+        // Made here, where submissions run side by side, rather than on first use by a DRC
+        // check; what they could not be made for, the DRC checks report.
+        let _ = ctx.placements()?;
+        Ok(Started { grader: self, path: path.to_path_buf(), ctx, checks, start, runs_before })
     }
 
-    /// Grades `paths` in parallel, showing a progress bar and one line per finished
-    /// submission; the result keeps the order of `paths`. An infrastructure error stops
-    /// the grading and gives no grade at all.
+    /// Grades `paths` together ([`grade_batch`]: each DRC deck runs once for all of them),
+    /// showing a progress bar and one line per finished submission; the result keeps the
+    /// order of `paths`. An infrastructure error stops the grading and gives no grade at all.
     pub fn grade_all(&self, paths: &[PathBuf]) -> Result<Vec<Grade>, ToolError> {
         let bar = ProgressBar::new(paths.len() as u64);
         bar.set_style(
@@ -154,18 +150,123 @@ impl Grader {
                 .expect("valid progress template")
                 .progress_chars("=> "),
         );
-        let grades = paths
-            .par_iter()
-            .map(|path| {
-                let grade = self.grade(path)?;
-                bar.suspend(|| eprintln!("{}", report::summary_line(&grade)));
-                bar.inc(1);
-                Ok(grade)
-            })
-            .collect();
+        let jobs: Vec<(&Grader, PathBuf)> = paths.iter().map(|path| (self, path.clone())).collect();
+        let grades = grade_batch(&jobs, &self.out_dir.join(&self.lab.name).join(BATCH_DIR), &|grade| {
+            bar.suspend(|| eprintln!("{}", report::summary_line(grade)));
+            bar.inc(1);
+        });
         bar.finish_and_clear();
         grades
     }
+}
+
+/// One submission between the stages of its grading.
+struct Started<'a> {
+    grader: &'a Grader,
+    path: PathBuf,
+    ctx: Context<'a>,
+    /// The checks run so far.
+    checks: Vec<CheckResult>,
+    start: Instant,
+    runs_before: usize,
+}
+
+impl Started<'_> {
+    /// The rest of the checks (the DRC ones with any reports handed to them), the quality
+    /// score, and `report.txt` and `report.json` written into the scratch folder.
+    fn finish(mut self) -> Result<Grade, ToolError> {
+        self.checks.extend(checks::run_from_drc(&mut self.ctx)?);
+        let ctx = &self.ctx;
+        let lab = &self.grader.lab;
+        let quality = quality::assess(&self.checks, &ctx.measured, self.grader.reference.as_ref(), &ReferenceFigures::path(lab));
+        let grade = Grade {
+            lab: lab.name.clone(),
+            submission: ctx.submission.name.clone(),
+            path: self.path,
+            checks: self.checks,
+            quality,
+            tool_runs: tool::runs_started_under(&ctx.work_dir) - self.runs_before,
+            seconds: self.start.elapsed().as_secs_f64(),
+        };
+        let _ = std::fs::write(ctx.work_dir.join("report.txt"), report::table(&grade));
+        if let Ok(json) = report::json(&grade) {
+            let _ = std::fs::write(ctx.work_dir.join("report.json"), json);
+        }
+        Ok(grade)
+    }
+}
+
+/// Grades each `(grader, submission)` pair (of one lab or of many) as [`Grader::grade`] does,
+/// in three stages: the checks before DRC of every submission side by side; then the kit's
+/// KLayout deck once over the placements of every submission, merged side by side in
+/// `batch_dir`, with Magic on each placement beside it ([`crate::signoff::both_decks`]: the
+/// KLayout deck's run costs about as much for loading its rules as for a small cell); then
+/// the rest side by side. A merged run that fails for any reason but a tool that cannot be run leaves
+/// each submission's DRC checks to run their decks alone, so one layout cannot fail another's.
+/// The grades keep the order of `jobs`; an infrastructure error gives none.
+/// `done` is called with each grade as it is finished.
+pub fn grade_batch(jobs: &[(&Grader, PathBuf)], batch_dir: &Path, done: &(dyn Fn(&Grade) + Sync)) -> Result<Vec<Grade>, ToolError> {
+    let submissions: Vec<Submission> = jobs.iter().map(|(g, path)| Submission::resolve(path, &g.lab.name, &g.lab.cell)).collect();
+    let mut started = jobs
+        .par_iter()
+        .zip(&submissions)
+        .map(|((grader, path), submission)| grader.start(path, submission))
+        .collect::<Result<Vec<_>, ToolError>>()?;
+    drc_together(&mut started, batch_dir)?;
+    started
+        .into_par_iter()
+        .map(|s| {
+            let grade = s.finish()?;
+            done(&grade);
+            Ok(grade)
+        })
+        .collect()
+}
+
+/// The folder, beside the submissions' scratch folders of a lab, where a batch's merged DRC
+/// runs go (a name no submission folder has: submissions are named after files).
+pub const BATCH_DIR: &str = ".batch_drc";
+
+/// Both DRC decks once over every placement of every started submission; each submission's
+/// DRC checks get their reports.
+fn drc_together(started: &mut [Started], dir: &Path) -> Result<(), ToolError> {
+    let [magic_check, klayout_check] = checks::drc_check_names();
+    // (submission, placement GDS, top cell, report folder), in the order of each one's contexts.
+    let mut layouts = Vec::new();
+    for (k, s) in started.iter().enumerate() {
+        if let Ok(placements) = s.ctx.placements()? {
+            for (context, placed) in placements.contexts() {
+                layouts.push((k, placed.gds.clone(), placed.top.clone(), checks::drc_dir(&s.ctx.work_dir, context)));
+            }
+        }
+    }
+    let jobs: Vec<DrcJob> = layouts.iter().map(|(_, gds, top, out_dir)| DrcJob { gds, top, out_dir }).collect();
+    let (magic, klayout) = match both_decks(&jobs, dir) {
+        Ok(reports) => reports,
+        Err(e) => match e.infrastructure() {
+            Some(e) => return Err(e.clone()),
+            None => return Ok(()),
+        },
+    };
+    for (check, reports) in [(magic_check, magic), (klayout_check, klayout)] {
+        if let Some(Err(e)) = reports.first() {
+            if let Some(e) = e.infrastructure() {
+                return Err(e.clone());
+            }
+            // The merged run failed: each submission runs this deck alone.
+            continue;
+        }
+        let mut per_submission: Vec<Vec<_>> = started.iter().map(|_| Vec::new()).collect();
+        for ((k, ..), report) in layouts.iter().zip(reports) {
+            per_submission[*k].push(report);
+        }
+        for (s, reports) in started.iter_mut().zip(per_submission) {
+            if !reports.is_empty() {
+                s.ctx.set_drc_reports(check, reports);
+            }
+        }
+    }
+    Ok(())
 }
 
 /// `gatelabs grade`: grades one submission or a folder of them; fails unless every check

@@ -1,7 +1,6 @@
 //! Magic DRC in `drc(full)` style (the default `drc(fast)` misses whole rule groups),
 //! counted on a flattened copy of the top cell so subcells are not counted twice.
 use super::drc::{group, Deck, DrcReport};
-use super::merge::{DrcJob, MergedLayout, MERGED_TOP};
 use super::runner::{gds_with_cell, output_dir, records, run_magic, stages};
 use super::{Rect, Result, SignoffError};
 use std::path::Path;
@@ -27,34 +26,6 @@ pub fn magic_drc(gds: &Path, top: &str, out_dir: &Path) -> Result<DrcReport> {
         stages: stages(&run.stdout),
         seconds: run.seconds,
     })
-}
-
-/// Runs Magic DRC once on `merged` (the layouts of `jobs`) from `dir` (log
-/// `<dir>/magic_drc.tcl.log`) and hands each marker to its job, in the job's coordinates.
-/// Reports in job order.
-pub fn magic_drc_merged(merged: &MergedLayout, jobs: &[DrcJob], dir: &Path) -> Result<Vec<DrcReport>> {
-    let dir = output_dir(dir)?;
-    let run = run_magic("magic_drc.tcl", &[("gds", merged.gds.to_str().unwrap_or_default()), ("top", MERGED_TOP)], &dir)?;
-    let mut per_job: Vec<Vec<(String, String, Option<Rect>)>> = jobs.iter().map(|_| Vec::new()).collect();
-    for (rule, why, marker) in markers(&run.stdout)? {
-        let (k, moved) = merged.place(marker)?;
-        per_job[k].push((rule, why, Some(moved)));
-    }
-    let mut reports = Vec::with_capacity(jobs.len());
-    for (job, violations) in jobs.iter().zip(per_job) {
-        let rules = group(violations);
-        reports.push(DrcReport {
-            deck: Deck::MagicFull,
-            gds: job.gds.to_path_buf(),
-            top: job.top.to_string(),
-            total: rules.iter().map(|r| r.count).sum(),
-            rules,
-            report_file: dir.join("magic_drc.tcl.log"),
-            stages: stages(&run.stdout),
-            seconds: run.seconds,
-        });
-    }
-    Ok(reports)
 }
 
 /// Every marker a Magic DRC run printed (stdout or its log): rule, Magic's text, box in um.

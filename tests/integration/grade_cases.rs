@@ -9,7 +9,7 @@ use crate::grade_quality;
 use crate::grade_support as support;
 
 use gatelabs::grade::quality::{ReferenceFigures, FIGURES_FILE};
-use gatelabs::grade::{report, Grade, Grader};
+use gatelabs::grade::{grade_batch, report, Grade, Grader};
 use std::path::Path;
 
 /// Why the committed figures file differs from the regenerated one, if it does.
@@ -95,9 +95,8 @@ fn problems(case: &support::Case, grade: &Grade) -> Vec<String> {
 
 #[test]
 fn every_case_grades_as_its_manifest_says() {
-    use rayon::prelude::*;
-    // Every case of every lab in one parallel pool: grading lab by lab left cores idle
-    // while each lab's slowest case finished.
+    // Every case of every lab in one batch: grading lab by lab left cores idle while each
+    // lab's slowest case finished.
     let mut jobs = Vec::new();
     let mut graders = Vec::new();
     for lab in support::case_labs() {
@@ -109,7 +108,9 @@ fn every_case_grades_as_its_manifest_says() {
         }
         graders.push((lab.clone(), support::grader(&lab, &dir.join("out")), dir));
     }
-    let grades: Vec<_> = jobs.par_iter().map(|(g, _, path)| graders[*g].1.grade(path).expect("every tool runs")).collect();
+    // Graded as one batch: each DRC deck runs once over every case's placements.
+    let batch: Vec<_> = jobs.iter().map(|(g, _, path)| (&graders[*g].1, path.clone())).collect();
+    let grades = grade_batch(&batch, &support::scratch("cases_batch_drc"), &|_| {}).expect("every tool runs");
     let mut failures = Vec::new();
     for ((g, case, _), grade) in jobs.iter().zip(&grades) {
         println!("{}", report::table(grade));

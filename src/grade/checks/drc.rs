@@ -17,7 +17,7 @@ impl Drc {
     /// The deck on every context. KLayout takes them all in one process (its start-up
     /// costs more than a small cell's check); Magic starts fast, so its runs go side by side.
     fn decks(&self, contexts: &[(&str, &Placement)], work_dir: &Path) -> Vec<signoff::Result<DrcReport>> {
-        let dirs: Vec<_> = contexts.iter().map(|(context, _)| work_dir.join(self.name()).join(context.replace(' ', "_"))).collect();
+        let dirs: Vec<_> = contexts.iter().map(|(context, _)| super::drc_dir(work_dir, context)).collect();
         match self {
             Drc::Magic => {
                 use rayon::prelude::*;
@@ -32,10 +32,7 @@ impl Drc {
                 match signoff::klayout_drc_batch(&jobs) {
                     Ok(reports) => reports.into_iter().map(Ok).collect(),
                     // One run for every context: its error stands for each of them.
-                    Err(e) => match e.infrastructure() {
-                        Some(hung) => contexts.iter().map(|_| Err(hung.clone().into())).collect(),
-                        None => contexts.iter().map(|_| Err(signoff::SignoffError::tool("klayout", e.to_string()))).collect(),
-                    },
+                    Err(e) => contexts.iter().map(|_| Err(e.repeated("klayout"))).collect(),
                 }
             }
         }
@@ -51,6 +48,7 @@ impl Check for Drc {
     }
 
     fn run(&self, ctx: &mut Context) -> Result<Outcome, ToolError> {
+        let done = ctx.drc_done.remove(self.name());
         let placements = match ctx.placements()? {
             Ok(p) => p,
             Err(outcome) => return Ok(outcome),
@@ -58,10 +56,9 @@ impl Check for Drc {
         let mut details = Vec::new();
         let mut pictures = Vec::new();
         let mut problems = Vec::new();
-        let mut contexts = vec![("tap wrap", &placements.tap), ("abutment array", &placements.array)];
-        contexts.extend(placements.kit_rows.as_ref().map(|p| ("kit rows", p)));
+        let contexts = placements.contexts();
         let slug = |context: &str| context.replace(' ', "_");
-        let reports = self.decks(&contexts, &ctx.work_dir);
+        let reports = done.unwrap_or_else(|| self.decks(&contexts, &ctx.work_dir));
         let clean = if contexts.len() > 2 { "clean between kit taps, in the abutment array (with itself and beside kit cells) and between kit rows" } else { "clean between kit taps and in the abutment array (with itself and beside kit cells)" };
         for ((context, placed), result) in contexts.into_iter().zip(reports) {
             let slug = slug(context);

@@ -22,6 +22,8 @@ use crate::signoff::abut::{self, AbutCell, JunctionFailure, Screen};
 use crate::signoff::{self, Extraction, Placement, SignoffError};
 use crate::tool::{self, ToolError};
 use serde::Serialize;
+use crate::signoff::DrcReport;
+use std::collections::HashMap;
 use std::path::PathBuf;
 use std::sync::OnceLock;
 use std::time::Instant;
@@ -143,6 +145,9 @@ pub struct Context<'a> {
     pub measured: Measured,
     placements: OnceLock<Result<Placements, Missing>>,
     edge_screen: OnceLock<Result<EdgeScreen, Missing>>,
+    /// A DRC check's reports made beforehand, one per context of [`Placements::contexts`]
+    /// (a batch runs each deck once over many submissions), by check name.
+    drc_done: HashMap<&'static str, Vec<signoff::Result<DrcReport>>>,
 }
 
 impl<'a> Context<'a> {
@@ -153,7 +158,13 @@ impl<'a> Context<'a> {
         submission: &'a Submission,
         work_dir: PathBuf,
     ) -> Context<'a> {
-        Context { lab, expected, sequence, submission, work_dir, layout: None, extraction: None, measured: Measured::default(), placements: OnceLock::new(), edge_screen: OnceLock::new() }
+        Context { lab, expected, sequence, submission, work_dir, layout: None, extraction: None, measured: Measured::default(), placements: OnceLock::new(), edge_screen: OnceLock::new(), drc_done: HashMap::new() }
+    }
+
+    /// Hands DRC check `check` its reports, one per context of [`Placements::contexts`], so
+    /// that it does not run its deck itself.
+    pub fn set_drc_reports(&mut self, check: &'static str, reports: Vec<signoff::Result<DrcReport>>) {
+        self.drc_done.insert(check, reports);
     }
 
     /// The built layout, or the outcome to report when there is none.
@@ -232,6 +243,15 @@ impl<'a> Context<'a> {
     }
 }
 
+impl Placements {
+    /// The contexts both DRC checks run in, in order, with their names.
+    pub fn contexts(&self) -> Vec<(&'static str, &Placement)> {
+        let mut contexts = vec![("tap wrap", &self.tap), ("abutment array", &self.array)];
+        contexts.extend(self.kit_rows.as_ref().map(|p| ("kit rows", p)));
+        contexts
+    }
+}
+
 /// What a check found.
 #[derive(Debug, Clone, PartialEq, Serialize)]
 pub struct Outcome {
@@ -282,6 +302,33 @@ pub struct CheckResult {
 /// Runs every check of [`registry`] on `ctx`, stopping at an infrastructure error.
 pub fn run_all(ctx: &mut Context) -> Result<Vec<CheckResult>, ToolError> {
     run_checks(&registry(), ctx)
+}
+
+/// The checks of [`registry`] before the DRC checks: a batch runs them for every submission,
+/// then each DRC deck once over all of them, then [`run_from_drc`].
+pub fn run_before_drc(ctx: &mut Context) -> Result<Vec<CheckResult>, ToolError> {
+    let checks = registry();
+    run_checks(&checks[..first_drc(&checks)], ctx)
+}
+
+/// The checks of [`registry`] from the first DRC check on.
+pub fn run_from_drc(ctx: &mut Context) -> Result<Vec<CheckResult>, ToolError> {
+    let checks = registry();
+    run_checks(&checks[first_drc(&checks)..], ctx)
+}
+
+fn first_drc(checks: &[Box<dyn Check>]) -> usize {
+    checks.iter().position(|c| c.name() == drc::Drc::Magic.name()).expect("the registry has the DRC checks")
+}
+
+/// The DRC checks' names, Magic's first: the order of [`signoff::both_decks`]' results.
+pub fn drc_check_names() -> [&'static str; 2] {
+    [drc::Drc::Magic.name(), drc::Drc::Klayout.name()]
+}
+
+/// Where both DRC checks keep their reports for `context` of a submission.
+pub fn drc_dir(work_dir: &std::path::Path, context: &str) -> PathBuf {
+    work_dir.join("drc").join(context.replace(' ', "_"))
 }
 
 fn run_checks(checks: &[Box<dyn Check>], ctx: &mut Context) -> Result<Vec<CheckResult>, ToolError> {
