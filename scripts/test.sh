@@ -46,7 +46,7 @@ blocks() {
     bash blocks/chains/run.sh damaged
   add "4-bit ripple-carry chains of every full-adder cell in one block (OpenROAD, sign-off, STA, post-route ngspice)" \
     bash blocks/chains/run.sh test
-  add "allcells block, our cells abutting each other" bash blocks/allcells/run.sh abutted
+  add "allcells block, our cells abutting each other (every group of 5 in one block)" bash blocks/allcells/run.sh abutted
   add "domains block (M3 cells, VDDL strap) and its VDDL-VPWR short (must be rejected)" bash blocks/domains/run.sh test
   add "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real
   add "allcells block with a damaged LEF (must be rejected)" bash blocks/allcells/run.sh damaged

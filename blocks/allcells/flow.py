@@ -5,10 +5,15 @@ netgen LVS against OpenROAD's powered netlist, OpenSTA with our Liberty.
 
 The ORFS and sign-off steps are shared with the other blocks (blocks/common/blockflow.py).
 Every verdict is parsed from tool output (ORFS, netgen and klayout exit 0 on failure).
-With --abut every listed cell is placed twice, abutting its neighbours directly: one row in the
-list's order and the flipped row above in reverse order (so b|a sits over a|b and the rows share a
-rail), kit taps only at both ends, fixed before global placement (abut_place.tcl); the run then
-checks in 6_final.def that the rows are still abutting, nothing between them.
+With --abut the list is cut into groups of --abut-group cells (5), each group sharing its first
+cell with the one before: a row of all of them would outgrow the kit's tap distance (LU.3, 15 um).
+Every cell of a group is placed twice, abutting its neighbours directly: one row in the group's
+order and the flipped row above in reverse order (so b|a sits over a|b and the rows share a rail),
+kit taps only at both ends of each row, fixed before global placement (abut_place.tcl). Each group
+is its own pair of rows, the pairs at different heights of one die with free rows between them, so
+one ORFS run and one sign-off cover every group. The run checks in 6_final.def, group by group, that
+the rows are still abutting, nothing between them, and that the same check sees a gap in a copy of
+the DEF with one cell moved a site; DRC markers are reported with the group whose rows they hit.
 
 OpenSTA's report is written to the work folder (timing.rpt); with --timing-report it is compared with
 that committed copy (blocks/common/compare_reports.py states the tolerances), or with --refresh
@@ -32,6 +37,7 @@ import re
 import shutil
 import sys
 import time
+import xml.etree.ElementTree as ET
 
 sys.dont_write_bytecode = True  # no __pycache__ beside the sources: runs write only under build/
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "common"))
@@ -154,41 +160,46 @@ def damage_npc(src, dst, top, shift_um=0.2):
 # ---------------------------------------------------------------------------------------------
 # netlist
 # ---------------------------------------------------------------------------------------------
-def make_netlist(cells, info, path, kit_out_buf=True):
-    """A chain: the first output of cell i drives the first input of cell i+1; all other inputs come
-    from ports, every output goes to a port, inouts go to inout ports. The chain end drives a kit
-    buffer (the only kit cell: shows kit + our cells in one LVS) whose output is a port."""
+def make_netlist(chains, info, path, kit_out_buf=True):
+    """Each of `chains` (lists of cells) a chain: the first output of cell i drives the first input of
+    cell i+1; all other inputs come from ports, every output goes to a port, inouts go to inout
+    ports. Each chain's end drives a kit buffer (the only kit cells: show kit + our cells in one LVS)
+    whose output is a port. Instances are u<i>_<cell>, i counting on over the chains."""
     ports, decl, insts = [], [], []
-    prev = None
-    for idx, (name, _) in enumerate(cells):
-        d = info[name]["dirs"]
-        ins = [p for p in d if d[p] == "input"]
-        outs = [p for p in d if d[p] == "output"]
-        ios = [p for p in d if d[p] not in ("input", "output")]
-        conns = []
-        for j, p in enumerate(ins):
-            if j == 0 and prev is not None:
-                net = prev
-            else:
-                net = f"i{idx}_{p}"
-                ports.append(net); decl.append(f"  input {net};")
-            conns.append((p, net))
-        for j, p in enumerate(outs):
-            net = f"o{idx}_{p}"
-            ports.append(net); decl.append(f"  output {net};")
-            conns.append((p, net))
-        for p in ios:
-            net = f"b{idx}_{p}"
-            ports.append(net); decl.append(f"  inout {net};")
-            conns.append((p, net))
-        if outs:
-            prev = f"o{idx}_{outs[0]}"
-        insts.append(f"  {OURS}{name} u{idx}_{name} (" + ", ".join(f".{p}({n})" for p, n in conns) + ");")
-    if kit_out_buf and prev is not None:
-        ports.append("chain_out"); decl.append("  output chain_out;")
-        insts.append(f"  {KIT}buf_2 ukit_outbuf (.A({prev}), .X(chain_out));")
+    idx = 0
+    for k, chain in enumerate(chains):
+        prev = None
+        for name, _ in chain:
+            d = info[name]["dirs"]
+            ins = [p for p in d if d[p] == "input"]
+            outs = [p for p in d if d[p] == "output"]
+            ios = [p for p in d if d[p] not in ("input", "output")]
+            conns = []
+            for j, p in enumerate(ins):
+                if j == 0 and prev is not None:
+                    net = prev
+                else:
+                    net = f"i{idx}_{p}"
+                    ports.append(net); decl.append(f"  input {net};")
+                conns.append((p, net))
+            for j, p in enumerate(outs):
+                net = f"o{idx}_{p}"
+                ports.append(net); decl.append(f"  output {net};")
+                conns.append((p, net))
+            for p in ios:
+                net = f"b{idx}_{p}"
+                ports.append(net); decl.append(f"  inout {net};")
+                conns.append((p, net))
+            if outs:
+                prev = f"o{idx}_{outs[0]}"
+            insts.append(f"  {OURS}{name} u{idx}_{name} (" + ", ".join(f".{p}({n})" for p, n in conns) + ");")
+            idx += 1
+        if kit_out_buf and prev is not None:
+            tail = str(k) if k else ""  # the first chain's names as in the single-chain block
+            ports.append(f"chain_out{tail}"); decl.append(f"  output chain_out{tail};")
+            insts.append(f"  {KIT}buf_2 ukit_outbuf{tail} (.A({prev}), .X(chain_out{tail}));")
     with open(path, "w") as f:
-        f.write("// generated by blocks/allcells/flow.py: every cell of the list once, chained\n")
+        f.write(f"// generated by blocks/allcells/flow.py: the listed cells in {len(chains)} chain(s)\n")
         f.write(f"module {DESIGN} (" + ", ".join(ports) + ");\n")
         f.write("\n".join(decl) + "\n\n" + "\n".join(insts) + "\nendmodule\n")
     return len(insts), len(ports)
@@ -197,31 +208,57 @@ def make_netlist(cells, info, path, kit_out_buf=True):
 # ---------------------------------------------------------------------------------------------
 # abutted rows (--abut)
 # ---------------------------------------------------------------------------------------------
-def abut_rows(cells):
-    """Instance names of the two abutted rows, left to right, as make_netlist names them for the
-    list `cells + reversed(cells)`: row 0 the list, row 1 (flipped, above) the list reversed."""
-    names = [f"u{i}_{n}" for i, (n, _) in enumerate(cells + cells[::-1])]
-    return names[:len(cells)], names[len(cells):]
+ABUT_GROUP = 5  # cells per group: tap | 5 cells | tap stays within the kit's tap distance (LU.3, 15 um)
+MARKER_MARGIN = 1.0  # um: a DRC marker this near a group's rows is reported with the group
 
 
-def abut_hook(work, rows):
-    """A POST_TAPCELL_TCL hook: fixes `rows` abutting in an R0 row and the MX row above it near the
-    core's middle, removes the taps tapcell put there and puts one at each end of both rows."""
+def abut_groups(cells, size=ABUT_GROUP):
+    """The list cut into groups of `size` cells, each sharing its first cell with the group before
+    (so every neighbour pair of the list abuts somewhere)."""
+    return [cells[s:s + size] for s in range(0, max(len(cells) - 1, 1), size - 1)]
+
+
+def abut_rows(groups):
+    """Per group, the instance names of its two abutted rows, left to right, as make_netlist names
+    them for the chains `g + reversed(g)`: row 0 the group, row 1 (flipped, above) reversed."""
+    pairs, i = [], 0
+    for g in groups:
+        names = [f"u{i + j}_{n}" for j, (n, _) in enumerate(g + g[::-1])]
+        pairs.append((names[:len(g)], names[len(g):]))
+        i += len(names)
+    return pairs
+
+
+def group_label(k, group):
+    return f"group {k} ({' '.join(n for n, _ in group)})"
+
+
+def abut_hook(work, pairs):
+    """A POST_TAPCELL_TCL hook: fixes each pair of rows abutting in an R0 row and the MX row above
+    it, the pairs at different heights about the core's middle, removes the taps tapcell put there
+    and puts one at each end of every row."""
     path = f"{work}/abut_hook.tcl"
+    arg = " ".join(f"{{{{{' '.join(r0)}}} {{{' '.join(r1)}}}}}" for r0, r1 in pairs)
     open(path, "w").write(f"""# generated by blocks/allcells/flow.py --abut
 source {HERE}/abut_place.tcl
-abut_place {{{' '.join(rows[0])}}} {{{' '.join(rows[1])}}} {KIT}tapvpwrvgnd_1
+abut_place {{{arg}}} {KIT}tapvpwrvgnd_1
 """)
     return path
+
+
+def def_components(text):
+    """(DEF units per um, {instance: (master, x, y, orientation)}) of the placed instances."""
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    comps = {}
+    for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)\s+\+\s+(?:FIXED|PLACED|FIRM)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)", text, re.M):
+        comps[m.group(1)] = (m.group(2), int(m.group(3)), int(m.group(4)), m.group(5))
+    return dbu, comps
 
 
 def check_abutted(text, rows, widths):
     """From the DEF `text`: each row's instances side by side with no gap (x + width = next x), on
     one y, R0 below and MX (DEF FS) above, the flipped row right on top. Returns (ok, detail)."""
-    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
-    comps = {}
-    for m in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)\s+\+\s+(?:FIXED|PLACED|FIRM)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)", text, re.M):
-        comps[m.group(1)] = (m.group(2), int(m.group(3)), int(m.group(4)), m.group(5))
+    dbu, comps = def_components(text)
     problems, ys = [], []
     for row, want in zip(rows, ("N", "FS")):
         missing = [n for n in row if n not in comps]
@@ -241,7 +278,74 @@ def check_abutted(text, rows, widths):
     if problems:
         return False, "; ".join(problems)
     pairs = sum(len(r) - 1 for r in rows)
-    return True, f"{len(rows)} rows of {len(rows[0])} cells, {pairs} junctions with no gap, the second flipped on the first"
+    return True, f"rows at y {ys[0] / dbu:g} and {ys[1] / dbu:g} um, {len(rows[0])} cells each, {pairs} junctions with no gap, the second flipped on the first"
+
+
+def pair_boxes(text, pairs, widths):
+    """Each pair's frame in um (x0, y0, x1, y1) from the DEF, a tap's width beyond its cells at both
+    ends (None when an instance is missing)."""
+    dbu, comps = def_components(text)
+    boxes = []
+    for r0, r1 in pairs:
+        placed = [comps.get(n) for n in r0 + r1]
+        if None in placed:
+            boxes.append(None)
+            continue
+        boxes.append((min(x for _, x, _, _ in placed) / dbu - SITE_W,
+                      min(y for _, _, y, _ in placed) / dbu,
+                      max(x / dbu + widths[m] for m, x, _, _ in placed) + SITE_W,
+                      max(y for _, _, y, _ in placed) / dbu + ROW_H))
+    return boxes
+
+
+def abut_checks(text, groups, pairs, widths):
+    """Per group: its rows abutting (check_abutted, and clear of every other group's rows), and the
+    same check on a copy of the DEF with the group's second cell a site to the right, which must see
+    the gap. Names and details say which group."""
+    checks = []
+    boxes = pair_boxes(text, pairs, widths)
+    for k, (group, rows, box) in enumerate(zip(groups, pairs, boxes)):
+        ok, why = check_abutted(text, rows, widths)
+        shared = [j for j, other in enumerate(boxes) if j != k and box and other and
+                  other[1] < box[3] and box[1] < other[3]]
+        if shared:
+            ok, why = False, why + "; rows shared with group " + ", ".join(map(str, shared))
+        names = " ".join(n for n, _ in group)
+        checks.append((f"abutted rows, group {k}", ok, f"{names}: {why}"))
+        moved = shift_in_def(text, rows[0][1], round(SITE_W * 1000))
+        seen, why = check_abutted(moved, rows, widths)
+        checks.append((f"abutted rows, moved, group {k}", not seen, f"{names}: {rows[0][1]} one site right: {why}"))
+    return checks, boxes
+
+
+def markers_by_group(markers, groups, boxes):
+    """How many DRC markers (each a list of (x, y) points in um) lie near each group's rows (within
+    MARKER_MARGIN), those near none counted as outside the groups: 'group 1 (...): 3, ...'."""
+    where = {}
+    for pts in markers:
+        hit = [group_label(k, g) for k, (g, b) in enumerate(zip(groups, boxes)) if b and
+               any(b[0] - MARKER_MARGIN <= x <= b[2] + MARKER_MARGIN and
+                   b[1] - MARKER_MARGIN <= y <= b[3] + MARKER_MARGIN for x, y in pts)]
+        for label in hit or ["outside the groups"]:
+            where[label] = where.get(label, 0) + 1
+    return ", ".join(f"{w}: {c}" for w, c in where.items()) or "no marker coordinates in the report"
+
+
+def klayout_markers(rpt):
+    """The points of every item in the kit deck's report (um, the block's coordinates)."""
+    if not os.path.isfile(rpt):
+        return []
+    return [[(float(x), float(y)) for x, y in re.findall(r"(-?[\d.]+),(-?[\d.]+)", " ".join(
+        v.text or "" for v in it.iter("value")))] for it in ET.parse(rpt).getroot().findall("./items/item")]
+
+
+def magic_markers(path):
+    """The boxes Magic's DRC marked (signoff/magic_drc_boxes.txt: x0 y0 x1 y1 in um a line)."""
+    if not os.path.isfile(path):
+        return []
+    return [[(b[0], b[1]), (b[2], b[3])] for b in
+            (list(map(float, l.split()[:4])) for l in open(path) if l.strip())]
+
 
 
 # ---------------------------------------------------------------------------------------------
@@ -303,12 +407,16 @@ def main():
                     help="threads for ORFS (NUM_CORES) and KLayout (default: the cores this process may use)")
     ap.add_argument("--no-kit-buffer", action="store_true")
     ap.add_argument("--abut", action="store_true",
-                    help="each cell twice, abutting each other directly in two fixed rows (see above)")
+                    help="each cell twice, abutting each other directly, a pair of fixed rows per group (see above)")
+    ap.add_argument("--abut-group", type=int, default=ABUT_GROUP,
+                    help="cells per group with --abut (each shares its first cell with the group before)")
     a = ap.parse_args()
     if a.timing_report and (a.damage or a.damage_npc):
         ap.error("--timing-report is for the block itself, not a damaged copy")
     if a.refresh and not a.timing_report:
         ap.error("--refresh replaces the --timing-report file: name it")
+    if a.abut_group < 2:
+        ap.error("--abut-group: at least 2 cells, so that groups overlap and a cell abuts a neighbour")
 
     t_all = time.time()
     root = os.path.abspath(a.root)
@@ -357,13 +465,21 @@ def main():
         log("  DAMAGED: " + damage_note)
 
     netlist = f"{work}/{DESIGN}.v"
-    placed = cells + cells[::-1] if a.abut else cells
-    n_inst, n_ports = make_netlist(placed, info, netlist, not a.no_kit_buffer)
-    area = sum(info[n]["mac"]["w"] * ROW_H for n, _ in placed) + 3.0
+    if a.abut:
+        if len(cells) < 2:
+            log("FAIL: --abut needs at least 2 cells (a cell abutting a neighbour)"); return 1
+        groups = abut_groups(cells, a.abut_group)
+        chains = [g + g[::-1] for g in groups]
+        pairs = abut_rows(groups)
+        for k, (g, (r0, r1)) in enumerate(zip(groups, pairs)):
+            log(f"  {group_label(k, g)}: rows {' '.join(r0)} / {' '.join(r1)} (flipped)")
+    else:
+        chains = [cells]
+    n_inst, n_ports = make_netlist(chains, info, netlist, not a.no_kit_buffer)
+    area = sum(info[n]["mac"]["w"] * ROW_H for c in chains for n, _ in c) + 3.0 * len(chains)
     die, core = floorplan(area, n_ports)
     log(f"  netlist {netlist}: {n_inst} instances, {n_ports} ports; die {die}, core {core}")
-    rows = abut_rows(cells) if a.abut else None
-    extra = f"export POST_TAPCELL_TCL = {abut_hook(work, rows)}\n" if a.abut else ""
+    extra = f"export POST_TAPCELL_TCL = {abut_hook(work, pairs)}\n" if a.abut else ""
     cfg = write_config(work, DESIGN, netlist, f"{HERE}/constraint.sdc", [lefs[n] for n, _ in cells],
                        [gdss[n] for n, _ in cells], [lib], die, core, extra)
 
@@ -377,13 +493,13 @@ def main():
                        f"{len(used)} of our cells in 6_final.v"))
         if a.abut:
             widths = {OURS + n: d["mac"]["w"] for n, d in info.items()}
-            def_text = open(f"{res}/6_final.def").read()
-            checks.append(("abutted rows", *check_abutted(def_text, rows, widths)))
-            if a.damage_npc:
-                # the row check itself, on a copy with one cell a site to the right: must see the gap
-                moved = shift_in_def(def_text, rows[0][1], round(SITE_W * 1000))
-                seen, why = check_abutted(moved, rows, widths)
-                checks.append(("abutted rows, moved", not seen, f"{rows[0][1]} one site right: {why}"))
+            row_checks, boxes = abut_checks(open(f"{res}/6_final.def").read(), groups, pairs, widths)
+            checks += row_checks
+            # a failing DRC check names the groups whose rows its markers hit
+            markers = {"magic drc(full)": magic_markers(f"{work}/signoff/magic_drc_boxes.txt"),
+                       "klayout drc": klayout_markers(f"{work}/signoff/klayout_drc.lyrdb")}
+            checks = [(n, o, d + " | by group: " + markers_by_group(markers[n], groups, boxes))
+                      if o is False and n in markers else (n, o, d) for n, o, d in checks]
         checks.append(sta(work, res, lib))
         if a.timing_report:
             checks.append(committed_copy([(os.path.abspath(a.timing_report), f"{work}/timing.rpt")], checks, a.refresh))
@@ -410,13 +526,17 @@ def main():
         reached = "klayout drc" in signoff
         npc1 = next((int(m.group(1)) for n, _, d in checks if n == "klayout drc"
                      for m in [re.search(r"\bnpc\.1:(\d+)", d)] if m), 0)
-        if reached and npc1 > 0 and signoff.get("abutted rows, moved") is True:
+        moved = [o for n, o, _ in checks if n.startswith("abutted rows, moved")]
+        if reached and npc1 > 0 and moved and all(o is True for o in moved):
             log(f"RESULT: PASS (damaged copy rejected: klayout drc reports npc.1 x{npc1} as required)")
             return 0
         log("RESULT: FAIL (the kit deck did not report npc.1 on the moved NPC band, or the row check missed a moved cell)" if reached else
             "RESULT: FAIL (damaged run did not reach sign-off; cannot show the check catches it)")
         return 1
-    log(f"RESULT: {'PASS' if ok else 'FAIL'} (allcells block, {len(cells)} cells: {' '.join(n for n, _ in cells)})")
+    what = f"{len(groups)} abutted groups in one block" if a.abut else "allcells block"
+    bad = [n for n, o, _ in checks if o is not True]
+    log(f"RESULT: {'PASS' if ok else 'FAIL'} ({what}, {len(cells)} cells: {' '.join(n for n, _ in cells)})" +
+        ("" if ok else f"; failed: {', '.join(bad)}"))
     return 0 if ok else 1
 
 

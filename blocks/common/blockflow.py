@@ -362,6 +362,17 @@ foreach {{why boxes}} [drc listall why] {{
   puts $fo "[llength $boxes]\\t$why"
 }}
 close $fo
+# where: each marker x0 y0 x1 y1 in um (listall lists only markers inside the box: a margin around the cell)
+set um [cif scale out]
+set bb [box values]
+box [expr {{[lindex $bb 0] - 1000}}] [expr {{[lindex $bb 1] - 1000}}] [expr {{[lindex $bb 2] + 1000}}] [expr {{[lindex $bb 3] + 1000}}]
+set fo [open {so}/magic_drc_boxes.txt w]
+foreach {{why boxes}} [drc listall why] {{
+  foreach b $boxes {{
+    puts $fo "[join [lmap c $b {{format %.3f [expr {{$c * $um}}]}}] {{ }}]\\t$why"
+  }}
+}}
+close $fo
 set t1 [::tcl::clock::milliseconds]
 puts "MAGIC_DRC_MS [expr {{$t1 - $t0}}]"
 # extraction of the hierarchical block

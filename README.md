@@ -186,7 +186,8 @@ input vector (or every ordered pair) rather than a sample.
 - `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
   cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`); the
   `abutted` variant (`blocks/allcells/run.sh abutted`) places our cells abutting each other
-  directly in two rows, no fill between them (docs/signoff.md).
+  directly, no fill between them, in groups of 5, each group in two rows of its own, all the
+  groups in one block (docs/signoff.md).
   `blocks/chains/`: the ripple-carry chains (`make chains`); `blocks/common/`: the ORFS and
   sign-off steps both share.
 - `docs/`: the `.sym` and `.route` grammar with worked examples (`format.md`), measurements (`m1.md`; `m2.md` with `m2/` from `make adders`, `m2_cells.md`,

@@ -175,32 +175,51 @@ npc_old_band); an earlier pair at load 15-20, not back to back, gave 200 s and 3
 
 ## The allcells block with our cells abutting
 
-`blocks/allcells/run.sh abutted` (`flow.py --abut`) puts every listed cell twice into the
-block, fixed right after tapcell (`blocks/allcells/abut_place.tcl`, ORFS `POST_TAPCELL_TCL`):
-`tap | tg_1 | mux2i_1 | xnx2_1 | cplsum_1 | tgmaj_1 | tap` in an R0 row near the core's
-middle and the same cells in reverse order in the flipped row right above (sharing its VPWR
-rail); tapcell's taps where the rows go are removed. No fill or other cell sits between them:
-the run checks that in `6_final.def` (each x + width = the next x, one y per row, N then FS,
-one row apart). Then the same sign-off as the plain block. Run pinned to two cores:
+`blocks/allcells/run.sh abutted` (`flow.py --abut`) cuts `cells.txt` into groups of 5 cells,
+each sharing its first cell with the group before (tap | 5 cells | tap stays within the kit's
+tap distance, LU.3, 15 um; a row of all of them would not), and puts every cell of a group twice
+into one block, fixed right after tapcell (`blocks/allcells/abut_place.tcl`, ORFS
+`POST_TAPCELL_TCL`): `tap | tg_1 | mux2i_1 | xnx2_1 | cplsum_1 | xnx8_1 | tap` in an R0 row and
+the same cells in reverse order in the flipped row right above (sharing its VPWR rail), one such
+pair of rows per group, the pairs one above the other about the core's middle with two rows
+(tapcell's taps as they were) between one pair and the next; tapcell's taps where the rows go are
+removed. Each group's cells form a chain of their own ending in a kit buffer. One ORFS run and
+one sign-off (Magic, the kit deck, LVS, OpenSTA) cover every group. No fill or other cell sits
+between the abutting cells: the run checks that in `6_final.def` for each group (each x + width =
+the next x, one y per row, N then FS, one row apart, no rows shared with another group), and the
+same check on a copy of the DEF with the group's second cell a site to the right must see the
+gap. A failing DRC check counts its markers by the group whose rows they hit. Run pinned to two
+cores (`taskset -c 2,3`):
 
 ```
+  group 0 (tg_1 mux2i_1 xnx2_1 cplsum_1 xnx8_1): rows u0_tg_1 ... u4_xnx8_1 / u5_xnx8_1 ... u9_tg_1 (flipped)
+  group 1 (xnx8_1 ha_1 fa28_1 fa28_2 tgmaj_1): rows u10_xnx8_1 ... / ... u19_xnx8_1 (flipped)
+  group 2 (tgmaj_1 fa16_1): rows u20_tgmaj_1 u21_fa16_1 / u22_fa16_1 u23_tgmaj_1 (flipped)
+  ...
   ok   orfs               6_final.gds written; 0 ERROR lines
   ok   router drc         0 violations in 5_route_drc.rpt
-  ok   all cells placed   5 of our cells in 6_final.v
-  ok   abutted rows       2 rows of 5 cells, 8 junctions with no gap, the second flipped on the first
   ok   magic drc(full)    0 errors
-  ok   klayout drc        0 items
+  ok   klayout drc        0 errors
   ok   netgen lvs         Final result: Circuits match uniquely.
-  ok   opensta            wns 0.0
-RESULT: PASS (allcells block, 5 cells: tg_1 mux2i_1 xnx2_1 cplsum_1 tgmaj_1)
-84.38 s wall
+  ok   all cells placed   10 of our cells in 6_final.v
+  ok   abutted rows, group 0 tg_1 mux2i_1 xnx2_1 cplsum_1 xnx8_1: rows at y 27.2 and 29.92 um, 5 cells each, 8 junctions with no gap, the second flipped on the first
+  ok   abutted rows, moved, group 0 tg_1 mux2i_1 xnx2_1 cplsum_1 xnx8_1: u1_mux2i_1 one site right: u0_tg_1 | u1_mux2i_1: gap 0.460 um; u1_mux2i_1 | u2_xnx2_1: gap -0.460 um
+  (the same two lines for groups 1 and 2)
+  ok   opensta            wns 0.000
+RESULT: PASS (3 abutted groups in one block, 10 cells: tg_1 mux2i_1 xnx2_1 cplsum_1 xnx8_1 ha_1 fa28_1 fa28_2 tgmaj_1 fa16_1)
 ```
 
-Its damaged copy, `run.sh abutted-damaged` (`--damage-npc mux2i_1`), moves mux2i_1's NPC band
-0.2 um up (1.175-1.545 um, where it sat before the template rule) in the GDS the flow merges;
-it must end with the kit deck reporting npc.1 (it did: `klayout drc 4 items; npc.1:4`, Magic
-0, LVS unique), and the row check run on a copy of the DEF with one cell a site to the right
-must see the gap (`u0_tg_1 | u1_mux2i_1: gap 0.460 um`). 76.6 s pinned to two cores. Both
+Until then each group was an ORFS run and a sign-off of its own: 184.5 s wall for the three
+(PASS), against 100.7 s for the one block (PASS; ORFS 80.6 s, of it routing 36 s), both pinned
+to two cores (load average about 4 from other work on the machine).
+
+Its damaged copy, `run.sh abutted-damaged` (`--damage-npc mux2i_1`), is a run of its own with
+the first group only (the first 5 cells); it moves mux2i_1's NPC band 0.2 um up (1.175-1.545 um,
+where it sat before the template rule) in the GDS the flow merges; it must end with the kit deck
+reporting npc.1 (it did: `klayout drc 4 errors; npc.1:4 | by group: group 0 (tg_1 mux2i_1 xnx2_1
+cplsum_1 xnx8_1): 4`, Magic 0, LVS unique), and the row check run on a copy of the DEF with one
+cell a site to the right must see the gap (`u0_tg_1 | u1_mux2i_1: gap 0.460 um`). 67.7 s before
+the groups shared a block and 70.5 s after, pinned to two cores. Both
 are stages of `make test` (scripts/test.sh); in a full `make test` pinned to two cores (529 s,
 load average 10-14) they took 35 s and 39 s, like the plain block (35 s) and its damaged copy
 (34 s).

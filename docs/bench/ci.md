@@ -34,7 +34,9 @@ The set-up is the run's total less the stages. Block flows (flow's own time; tog
 the stage's wall time is 0.507 of their sum): 4-bit chain of kit fa_1 274 s, of fa28_1 223 s, of
 fa16_1 130 s, the damaged chains 253 s, allcells abutting 210 s (3 flows of 5 cells), allcells
 73 s, its damaged LEF 80 s, abutting with the NPC band moved 83 s, domains (6 double-height
-cells) 83 s.
+cells) 83 s. Since then the abutting groups share one block (one ORFS run and one sign-off,
+docs/signoff.md): 184.5 s wall for the 3 flows, 100.7 s for the one block, pinned to two cores;
+an added row cell now adds to that block (a new pair of rows every 4 cells), not a flow.
 
 ## Integration tests by module (itimes)
 
