@@ -57,6 +57,12 @@ class Cell:
                 t = db.Trans(db.Trans.M90, 0, 0) if side == "L" else db.Trans(-self.width, 0)
                 shown = region.transformed(t) & db.Region(db.Box(-3 * reach, -reach, 3 * reach, box.height() + reach))
                 self.windows[(side, layer["name"])] = shown
+        # Everything a junction reads of each side: kit cells whose sides look alike (most
+        # do: a few dozen profiles among 884 sides) share one junction computation.
+        self.side_keys = {
+            side: (self.rows,) + tuple(tuple(sorted(str(p) for p in self.windows[(side, layer["name"])].each())) for layer in spec["layers"])
+            for side in ("L", "R")
+        }
 
     def keyed(self, layout, cell, box, window):
         """Sets the edge key: rows, and per side every drawn layer's shapes within
@@ -111,7 +117,8 @@ def junction(left, left_side, right, right_side, layers, row_height):
         b = b.transformed(db.Trans(db.Trans.M90, 0, 0))
         alone = {(r, s) for r, s, _ in errors(a, layer) | errors(b, layer)}
         reach = layer["reach"]
-        for rule, text, box in errors(a + b, layer):
+        # In a fixed order: a set's order changes with each process's string hashing.
+        for rule, text, box in sorted(errors(a + b, layer), key=lambda e: e[:2]):
             if (rule, text) not in alone and box.left <= reach and box.right >= -reach:
                 found.append({"layer": layer["name"], "rule": rule, "box_nm": [box.left, box.bottom, box.right, box.top]})
     return found
@@ -206,6 +213,15 @@ def main():
     }
     # Failing junctions (of four) per ordered pair of our cells, "left|right".
     own_pairs = {}
+    # A junction's errors depend only on the two sides' keys (Cell.side_keys).
+    seen = {}
+
+    def found_at(other, other_side, mine, my_side):
+        key = (other.side_keys[other_side], mine.side_keys[my_side])
+        if key not in seen:
+            seen[key] = junction(other, other_side, mine, my_side, layers, row_height)
+        return seen[key]
+
     for mine in ours:
         stats = per_cell[mine.name]
         for others, kind in ((kit, "kit"), (ours, "own")):
@@ -215,7 +231,7 @@ def main():
                         # mine shows my_side to other's other_side; which is left does not matter.
                         junctions += 1
                         stats[kind + "_junctions"] += 1
-                        found = junction(other, other_side, mine, my_side, layers, row_height)
+                        found = found_at(other, other_side, mine, my_side)
                         if kind == "own":
                             key = "%s|%s" % (other.name, mine.name)
                             own_pairs[key] = own_pairs.get(key, 0) + (1 if found else 0)
