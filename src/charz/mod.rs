@@ -258,6 +258,17 @@ impl CellCharacterization {
 }
 
 /// Characterize `spec` at `corner` in one ngspice session with every registered procedure.
+/// A job's expected cost, to start the costliest first: its planned simulations times its
+/// transistors (ngspice's time per transient grows with both). 0 when it cannot be planned
+/// (the job then fails, quickly, when run).
+pub fn planned_cost(spec: &CellSpec, corner: &Corner, options: &CharOptions) -> usize {
+    let Ok(job) = Job::new(spec, *corner, options.table_size) else {
+        return 0;
+    };
+    let sims: usize = procedures::registered().iter().map(|p| p.plan(&job).len()).sum();
+    sims * job.subckt.fets.len().max(1)
+}
+
 pub fn characterize(
     spec: &CellSpec,
     corner: &Corner,

@@ -2,7 +2,7 @@
 //! (indicatif), per-job times and the share of time ngspice spent simulating. A job that
 //! fails is reported with its cell; a tool that could not be run aborts the whole run.
 use super::corner::Corner;
-use super::{characterize, liberty, CellCharacterization, CellSpec, CharOptions};
+use super::{characterize, liberty, planned_cost, CellCharacterization, CellSpec, CharOptions};
 use crate::tool;
 use anyhow::Result;
 use indicatif::{ProgressBar, ProgressStyle};
@@ -56,9 +56,16 @@ pub fn characterize_all(jobs: &[(CellSpec, Corner)], options: &CharOptions) -> R
             .expect("valid progress template")
             .progress_chars("=> "),
     );
-    let outcomes: Vec<JobOutcome> = jobs
-        .par_iter()
-        .map(|(spec, corner)| {
+    // Costliest first, each worker taking the next job when it is free: a full adder takes
+    // minutes at one corner, and started last it would run alone while the other workers idle.
+    let mut order: Vec<usize> = (0..jobs.len()).collect();
+    let costs: Vec<usize> = jobs.iter().map(|(spec, corner)| planned_cost(spec, corner, options)).collect();
+    order.sort_by_key(|&k| std::cmp::Reverse(costs[k]));
+    let mut outcomes: Vec<(usize, JobOutcome)> = order
+        .into_iter()
+        .par_bridge()
+        .map(|k| (k, &jobs[k]))
+        .map(|(k, (spec, corner))| {
             let start = Instant::now();
             let result = characterize(spec, corner, options);
             let outcome = JobOutcome {
@@ -70,9 +77,11 @@ pub fn characterize_all(jobs: &[(CellSpec, Corner)], options: &CharOptions) -> R
             // println on a hidden bar (no terminal) prints nothing; suspend always runs.
             bar.suspend(|| eprintln!("{}", outcome.summary()));
             bar.inc(1);
-            outcome
+            (k, outcome)
         })
         .collect();
+    outcomes.sort_by_key(|(k, _)| *k);
+    let outcomes: Vec<JobOutcome> = outcomes.into_iter().map(|(_, outcome)| outcome).collect();
     bar.finish_with_message("done");
     if let Some(e) = outcomes.iter().find_map(|o| o.result.as_ref().err().and_then(tool::infrastructure)) {
         return Err(anyhow::Error::new(e.clone()).context("characterization aborted"));

@@ -2,13 +2,15 @@
 //! at tt 1.8 V 27 C and 1.0 V -40 C re-simulated and held to the committed docs/m2/sweep.csv
 //! (same status, a FAIL with the same reason, figures within 3 %), and xnx2_1 and fa28_1
 //! correct while a copy with one contact removed is a FAIL that names the output.
-use gatelabs::adderbench::cells::{self, CellLogic, CellSource};
+use gatelabs::adderbench::cells::{self, BenchCell, CellLogic, CellSource};
 use gatelabs::adderbench::report::{read_csv, status_text};
-use gatelabs::adderbench::{run_point, Status, SweepPoint, FIRST_STEP_S};
+use gatelabs::adderbench::{run_point, PointResult, Status, SweepPoint, FIRST_STEP_S};
 use gatelabs::charz::corner::Process;
 use gatelabs::signoff::{self, Edit, Rect};
 use gatelabs::tech::Layer;
+use std::collections::HashMap;
 use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex, OnceLock};
 
 fn scratch(name: &str) -> PathBuf {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("adders").join(name);
@@ -20,14 +22,30 @@ fn buffer() -> String {
     signoff::kit::subckt(gatelabs::adderbench::deck::BUFFER_CELL).unwrap()
 }
 
+/// `cell` prepared (built, extracted) into its scratch folder and simulated at `point`, once
+/// per test run: the tests that need the same run share it (fa28_1 at the reference point is
+/// both held to the committed sweep and the intact side of the contact test).
+fn simulated(cell: &str, point: SweepPoint) -> Arc<(BenchCell, PathBuf, PointResult)> {
+    static RUNS: OnceLock<Mutex<HashMap<String, Arc<OnceLock<Arc<(BenchCell, PathBuf, PointResult)>>>>>> = OnceLock::new();
+    let source = CellSource::parse(cell);
+    let key = format!("{}_{}", source.name(), point.name());
+    let slot = RUNS.get_or_init(Default::default).lock().unwrap().entry(key.clone()).or_default().clone();
+    slot.get_or_init(|| {
+        let build = scratch(&key);
+        let prepared = cells::prepare(&source, &build).unwrap();
+        let r = run_point(&prepared, &buffer(), point, FIRST_STEP_S, &build.join("runs")).expect("every tool runs");
+        Arc::new((prepared, build, r))
+    })
+    .clone()
+}
+
 /// Re-simulates `cell` at `point` and holds it to its row in the committed docs/m2/sweep.csv:
 /// the same status; on a FAIL the same reason (see [`same_failure`]); and delay, power and PDP
 /// within 3 % wherever the committed row has them (a FAIL row keeps the transitions that did switch).
 fn reproduces_the_committed_sweep(cell: &str, point: SweepPoint) {
     let source = CellSource::parse(cell);
-    let build = scratch(&format!("{}_{}", source.name(), point.name()));
-    let prepared = cells::prepare(&source, &build).unwrap();
-    let r = run_point(&prepared, &buffer(), point, FIRST_STEP_S, &build.join("runs")).expect("every tool runs");
+    let run = simulated(cell, point);
+    let r = &run.2;
     let csv = Path::new("docs/m2/sweep.csv");
     let rows = read_csv(&std::fs::read_to_string(csv).unwrap(), csv).unwrap();
     let corner = &point.corner;
@@ -142,15 +160,14 @@ fn xnx2_1_with_a_contact_removed_fails() {
 /// `cell` passes at tt 1.8 V 27 C, and a copy of its GDS without the licon at `contact` is a
 /// FAIL whose reason names `output` (given with spaces around it).
 fn contact_removed_fails(cell: &str, contact: Rect, output: &str) {
-    let build = scratch(&format!("{cell}_damaged"));
     let source = CellSource::parse(&format!("cells/{cell}"));
     let point = SweepPoint::reference();
-    let intact = cells::prepare(&source, &build).unwrap();
-    let r = run_point(&intact, &buffer(), point, FIRST_STEP_S, &build.join("runs")).expect("every tool runs");
+    let run = simulated(&format!("cells/{cell}"), point);
+    let (intact, build, r) = (&run.0, &run.1, &run.2);
     assert_eq!(r.status, Status::Ok, "{:?}", r.status);
 
     let gds = build.join(format!("cells/{cell}/{cell}.gds"));
-    let damaged_build = build.join("damaged");
+    let damaged_build = scratch(&format!("{cell}_damaged"));
     let damaged = damaged_build.join(format!("{cell}.gds"));
     let contact = Edit::Remove { layer: Layer::Licon1.drawing(), rect: contact };
     let count = signoff::edit_gds(&gds, &format!("gatelabs__{cell}"), &[contact], &damaged).unwrap();
