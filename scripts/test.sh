@@ -42,7 +42,7 @@ blocks() {
   rm -rf "$logs"; mkdir -p "$logs"
   local names=() cmds=()
   add() { names+=("$1"); shift; cmds+=("$* --nproc $share"); }
-  add "4-bit chains damaged: kit chain with swapped sums, our first chain cell with a moved LEF pin (must be rejected)" \
+  add "4-bit chains damaged, one block: kit chain with swapped sums, our first chain cell with a moved LEF pin (each must be rejected by its own check)" \
     bash blocks/chains/run.sh damaged
   add "4-bit ripple-carry chains of every full-adder cell in one block (OpenROAD, sign-off, STA, post-route ngspice)" \
     bash blocks/chains/run.sh test

@@ -3,6 +3,11 @@
 //! each part holds its chain's devices and resistors under the chain's own port names, the supply
 //! network, and its capacitors, one to the other chain grounded. A device on no chain's port, and
 //! the ports of two chains on one net, stop the split with a message naming them.
+//!
+//! The damaged copies share one block (`run.sh damaged`), so each chain's own part of the block's
+//! netgen report (lvs_by_chain, on hand-written stand-ins of a report) and each damaged chain's own
+//! verdict (chain_verdict) are checked here too: a moved LEF pin is the chain's when netgen names
+//! its nets, and neither damage counts as caught by a fault that is the other chain's.
 use std::path::PathBuf;
 use std::process::Command;
 
@@ -26,6 +31,21 @@ fn case_line(case: &str) -> &'static str {
 
 /// split_netlist on [`BLOCK`] with the case's line, written with the parts into a folder of the
 /// case: (standard output: the problem and the grounded counts, the part of each chain by id).
+/// The standard output of `script` run by the venv's python with blocks/chains on its path, after
+/// `import flow`; the run must succeed.
+fn python(script: &str) -> String {
+    let script = format!(
+        "import sys\nsys.dont_write_bytecode = True\nsys.path.insert(0, {chains:?})\nimport flow\n{script}",
+        chains = root().join("blocks/chains").display().to_string()
+    );
+    let python = root().join(".venv/bin/python");
+    assert!(python.is_file(), "{} is missing: scripts/install.sh makes it", python.display());
+    let run = Command::new(&python).args(["-c", &script]).output().expect("the venv's python starts");
+    let stdout = String::from_utf8_lossy(&run.stdout).into_owned();
+    assert!(run.status.success(), "{stdout}{}", String::from_utf8_lossy(&run.stderr));
+    stdout
+}
+
 fn split(case: &str) -> (String, Vec<(String, String)>) {
     let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("blocks_chains").join(case);
     if out.exists() {
@@ -37,21 +57,15 @@ fn split(case: &str) -> (String, Vec<(String, String)>) {
     let parts_dir = out.join("parts");
     std::fs::create_dir_all(&parts_dir).unwrap();
     let script = format!(
-        "import sys\nsys.dont_write_bytecode = True\nsys.path.insert(0, {chains:?})\nimport flow\n\
-         cells = [flow.Cell({root:?}, 'sky130_fd_sc_hd__fa_1', 2), flow.Cell({root:?}, 'fa28_1', 2)]\n\
+        "cells = [flow.Cell({root:?}, 'sky130_fd_sc_hd__fa_1', 2), flow.Cell({root:?}, 'fa28_1', 2)]\n\
          problem, grounded = flow.split_netlist({spice:?}, 'ripple2_chains_flat', cells,\n\
          \x20   lambda c: {out:?} + '/' + c.id + '.spice')\n\
          print('problem', problem)\nprint('grounded', sorted(grounded.items()))\n",
-        chains = root().join("blocks/chains").display().to_string(),
         root = root().display().to_string(),
         spice = spice.display().to_string(),
         out = parts_dir.display().to_string(),
     );
-    let python = root().join(".venv/bin/python");
-    assert!(python.is_file(), "{} is missing: scripts/install.sh makes it", python.display());
-    let run = Command::new(&python).args(["-c", &script]).output().expect("the venv's python starts");
-    let stdout = String::from_utf8_lossy(&run.stdout).into_owned();
-    assert!(run.status.success(), "{stdout}{}", String::from_utf8_lossy(&run.stderr));
+    let stdout = python(&script);
     let mut parts: Vec<(String, String)> = std::fs::read_dir(&parts_dir)
         .unwrap()
         .map(|e| e.unwrap().path())
@@ -96,4 +110,118 @@ fn two_chains_on_one_net_stop_the_split() {
     let (out, parts) = split("block_short");
     assert!(out.contains("problem ports of ripple2_fa_1 and ripple2_fa28_1 on one net in"), "{out}");
     assert!(parts.is_empty(), "no part may be written: {parts:?}");
+}
+
+/// The block's comparison in a stand-in netgen report: `fragments` are the nets of its failed
+/// fragments, `pins` its ports marked **Mismatch**; `cell` a cell comparison before it
+/// ((name, its verdict line)).
+fn lvs_report(cell: (&str, &str), fragments: &[&str], pins: &[&str]) -> String {
+    let row = |l: &str, r: &str| format!("{l:<43}|{r}\n");
+    let mut t = row(&format!("Circuit 1: {}", cell.0), &format!("Circuit 2: {}", cell.0));
+    t += &format!("{}\n\n", cell.1);
+    t += &row("Circuit 1: ripple2_damaged", "Circuit 2: ripple2_damaged");
+    t += &row("Number of nets: 20 **Mismatch**", "Number of nets: 22 **Mismatch**");
+    t += "NET mismatches: Class fragments follow (with fanout counts):\n";
+    for n in fragments {
+        t += &row(&format!("Net: {n}"), &format!("Net: {n}"));
+        t += &row("  sky130_fd_sc_hd__fa_1/SUM = 1", "  sky130_fd_sc_hd__fa_1/SUM = 1");
+    }
+    t += &row("(no matching net)", "Net: dummy_21");
+    t += "Netlists do not match.\n\nSubcircuit pins:\n";
+    t += &row("Circuit 1: ripple2_damaged", "Circuit 2: ripple2_damaged");
+    for p in pins {
+        t += &row(p, &format!("{p}_other **Mismatch**"));
+    }
+    t += &row("VGND", "VGND");
+    t + "\nFinal result: Top level cell failed pin matching.\n"
+}
+
+/// lvs_by_chain on `report` (None: no report written) for a 2-bit kit fa_1 chain and a 2-bit fa28_1
+/// chain in block ripple2_damaged whose LVS failed: one line `<chain id> <ok> <detail>` per chain.
+fn own_parts(case: &str, report: Option<String>) -> String {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("blocks_chains_lvs");
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = dir.join(format!("{case}.lvs.txt"));
+    let _ = std::fs::remove_file(&path);
+    if let Some(text) = report {
+        std::fs::write(&path, text).unwrap();
+    }
+    python(&format!(
+        "cells = [flow.Cell({root:?}, 'sky130_fd_sc_hd__fa_1', 2), flow.Cell({root:?}, 'fa28_1', 2)]\n\
+         for cid, (ok, detail) in flow.lvs_by_chain({path:?}, 'ripple2_damaged', cells, False).items():\n\
+         \x20   print(cid, ok, detail)\n",
+        root = root().display().to_string(),
+        path = path.display().to_string()
+    ))
+}
+
+fn line_of<'a>(out: &'a str, chain: &str) -> &'a str {
+    out.lines().find(|l| l.starts_with(&format!("{chain} "))).unwrap_or_else(|| panic!("no {chain} in\n{out}"))
+}
+
+#[test]
+fn a_moved_lef_pin_is_the_chain_whose_nets_netgen_names() {
+    let matched = ("gatelabs__fa28_1", "Netlists match uniquely.");
+    let out = own_parts("own", Some(lvs_report(matched, &["fa28_1_S1", "fa28_1_S0"], &["fa28_1_S1"])));
+    let fa28 = line_of(&out, "ripple2_fa28_1");
+    assert!(fa28.starts_with("ripple2_fa28_1 False ") && fa28.contains("fa28_1_S1, fa28_1_S0"), "{out}");
+    let fa = line_of(&out, "ripple2_fa_1");
+    assert!(fa.starts_with("ripple2_fa_1 True ") && fa.contains("fails on ripple2_fa28_1 only"), "{out}");
+    // a cell that matched only with port errors is its chains' fault, whatever the block names
+    let out = own_parts("cell", Some(lvs_report(("gatelabs__fa28_1", "Netlists match uniquely with port errors."), &[], &[])));
+    let fa28 = line_of(&out, "ripple2_fa28_1");
+    assert!(fa28.starts_with("ripple2_fa28_1 False ") && fa28.contains("cell gatelabs__fa28_1"), "{out}");
+    assert!(line_of(&out, "ripple2_fa_1").starts_with("ripple2_fa_1 True "), "{out}");
+}
+
+#[test]
+fn a_fault_of_both_chains_or_of_none_clears_no_chain() {
+    let matched = ("gatelabs__fa28_1", "Netlists match uniquely.");
+    let both = own_parts("both", Some(lvs_report(matched, &["fa28_1_S1", "fa_1_COUT"], &[])));
+    assert!(line_of(&both, "ripple2_fa_1").starts_with("ripple2_fa_1 False ") &&
+            line_of(&both, "ripple2_fa_1").contains("fa_1_COUT"), "{both}");
+    assert!(line_of(&both, "ripple2_fa28_1").starts_with("ripple2_fa28_1 False "), "{both}");
+    // the supply net is no chain's: the fault cannot be held to either, nor either cleared
+    let none = own_parts("none", Some(lvs_report(matched, &["VGND"], &[])));
+    for chain in ["ripple2_fa_1", "ripple2_fa28_1"] {
+        assert!(line_of(&none, chain).starts_with(&format!("{chain} None ")), "{none}");
+    }
+    let missing = own_parts("missing", None);
+    for chain in ["ripple2_fa_1", "ripple2_fa28_1"] {
+        assert!(line_of(&missing, chain).starts_with(&format!("{chain} None netgen wrote no")), "{missing}");
+    }
+}
+
+/// chain_verdict of a 2-bit chain of `cell` damaged by `damage`, from checks `(name, ok)`.
+fn verdict(cell: &str, damage: &str, checks: &[(&str, &str)]) -> String {
+    let list: Vec<String> = checks.iter().map(|(n, o)| format!("({n:?}, {o}, '')")).collect();
+    python(&format!(
+        "c = flow.Cell({root:?}, {cell:?}, 2)\nc.damage = {damage:?}\nprint(*flow.chain_verdict(c, [{list}]))\n",
+        root = root().display().to_string(),
+        list = list.join(", ")
+    ))
+}
+
+#[test]
+fn each_damaged_chain_is_rejected_by_its_own_check_alone() {
+    // the block's sign-off fails (the other chain's LEF), its own part of LVS is clean: the swap is
+    // rejected by the simulation, and by nothing else
+    let block_fails = [("netgen lvs", "False"), ("magic drc(full)", "False"), ("own part of lvs", "True"),
+                       ("body check on a damaged copy", "True")];
+    let caught = verdict("sky130_fd_sc_hd__fa_1", "sum-swap", &[&block_fails[..], &[("ngspice tt", "False")]].concat());
+    assert!(caught.starts_with("True RESULT: PASS") && caught.contains("rejected by ngspice tt)"), "{caught}");
+    let unseen = verdict("sky130_fd_sc_hd__fa_1", "sum-swap", &[&block_fails[..], &[("ngspice tt", "True")]].concat());
+    assert!(unseen.starts_with("False RESULT: FAIL") && unseen.contains("NOT rejected"), "{unseen}");
+    // a simulation that rejects it while its own part of LVS fails proves nothing about the swap
+    let own_lvs = verdict("sky130_fd_sc_hd__fa_1", "sum-swap",
+                          &[("own part of lvs", "False"), ("body check on a damaged copy", "True"), ("ngspice tt", "False")]);
+    assert!(own_lvs.starts_with("False ") && own_lvs.contains("not shown: own part of lvs"), "{own_lvs}");
+    // the moved LEF pin: rejected by its own part of LVS, never by the block's sign-off alone
+    let lef = verdict("fa28_1", "lef", &[("netgen lvs", "False"), ("own part of lvs", "False")]);
+    assert!(lef.starts_with("True RESULT: PASS") && lef.contains("rejected by own part of lvs)"), "{lef}");
+    let lef_unseen = verdict("fa28_1", "lef", &[("netgen lvs", "False"), ("klayout drc", "False"),
+                                                ("own part of lvs", "True")]);
+    assert!(lef_unseen.starts_with("False RESULT: FAIL"), "{lef_unseen}");
+    let lef_unknown = verdict("fa28_1", "lef", &[("netgen lvs", "False"), ("own part of lvs", "None")]);
+    assert!(lef_unknown.starts_with("False RESULT: FAIL"), "{lef_unknown}");
 }

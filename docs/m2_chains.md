@@ -40,9 +40,13 @@ Before simulating, every transistor body in the extracted netlists must sit on a
 extraction (RC extraction in the same Magic session as the DRC) once left the n-channel bodies of
 ripple8_fa_1 on a floating net, and ngspice then showed every output stuck high.
 
-Damaged copies must be rejected (`blocks/chains/run.sh damaged`, in `make test`), each routed in a
-block of its own: the one is caught only by simulation, the other by sign-off, and in one block the
-sign-off fault would reject both, so two runs are the fewest their separate verdicts allow:
+Damaged copies must be rejected (`blocks/chains/run.sh damaged`, in `make test`). Both are routed
+side by side in one block, `ripple4_damaged` (one ORFS run), and each is judged by a check of its
+own, never by the block's sign-off, which the moved LEF pin fails for both: the swapped chain by
+its own simulation (which runs although the block fails sign-off), with its own part of LVS clean;
+the chain with the moved pin by its own part of LVS (`lvs_by_chain`: netgen's report of the block
+names the nets, ports and cells it cannot match, each a chain's by its port prefix). Either
+damage left unseen fails the run (tests/integration/blocks_chains.rs checks both verdicts):
 
 - the 4-bit kit chain routed with S1 and S2 swapped signs off against its own netlist, so only the
   post-route simulation against the model can catch it (it does: 106 outputs differ at tt and at
@@ -53,10 +57,18 @@ sign-off fault would reject both, so two runs are the fewest their separate verd
   gap in it is clear of every li1 shape and also far enough from all met1 for a via pad, so the pin
   goes onto the nearest li1 obstruction (another net of the cell, at 0.55-0.72 x 1.11-1.45 um on
   the re-routed cell) with its via pad still clear. The router routes it without a violation; on
-  the re-routed cell Magic finds 4 met1.2 errors and the kit deck 2 m1.2, and netgen rejects it:
-  "Top level cell failed pin matching" (measured; the simulation of that run, while it still ran,
-  had 428 outputs wrong at tt and at ss). This run stops after sign-off: a
-  block that fails LVS needs no STA or simulation.
+  the re-routed cell, in a block of its own, Magic found 4 met1.2 errors and the kit deck 2 m1.2,
+  and netgen rejected it: "Top level cell failed pin matching" (measured; the simulation of that
+  run, while it still ran, had 428 outputs wrong at tt and at ss). In the shared block netgen
+  names fa28_1_S0..S3 and the cell gatelabs__fa28_1 (matched with port errors) and nothing of the
+  kit chain. This chain stops after sign-off: a chain that fails LVS needs no STA or simulation.
+  The block's DRC faults (met1.2, 10 in Magic, 5 in the kit deck in the shared block) are not
+  split by chain and count for neither verdict.
+
+The two separate blocks took 178.6 s wall and 203 CPU s pinned to cores 4,5 with `--nproc 2`
+(flows 115.8 s and 62.5 s, ORFS 57.3 s and 51.2 s); the shared block, run twice, 143.6 and 129.7 s
+wall, 176 and 158 CPU s (ORFS 80.9 and 75.2 s; the kit chain's 103-vector tt simulation, 47 and
+38 s, is most of the rest).
 
 ## Chain table
 
