@@ -24,6 +24,9 @@ fi
 if [ ! -x .venv/bin/python ]; then
   python3 -m venv .venv
 fi
-.venv/bin/pip install -q -r requirements.txt
+# The venv's packages download while the Rust build takes the cores.
+.venv/bin/pip install -q -r requirements.txt &
+pip_pid=$!
 cargo build --release --quiet
+wait "$pip_pid" || { echo "install: pip could not install requirements.txt" >&2; exit 1; }
 echo "install: ok"
