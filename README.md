@@ -30,18 +30,21 @@ and `.lef`, and every lab under `labs/` its grader cases in `tests/cases/<lab>/c
 one that lacks them fails the suite.
 
 `make test` prints each stage's wall time and each integration test's (docs/bench/ci.md: the
-cost per stage and per added cell). CI gives it 60 minutes on as few as two cores. To
-keep within that, the integration tests are one binary (`tests/integration/`, one module per
-topic; `cargo test --release --test integration grade_cases::` runs one), the grader cases of
-every lab share one parallel pool, KLayout checks a submission's placements in one process
-(`scripts/signoff/klayout_drc_many.rb`), the abutment array is checked by the kit deck
-hierarchically, a damaged chain simulates only its first corner (tt rejects it), and the block
-flows run two at a time. The latest run, `HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`
-on a fresh clone of 2026-12-17 (commit c948b53) beside a second CI run on two other cores (load
-3-5), passed in 2988 s (50 min): set-up with Debian's Rust and the crates 218 s, build 490 s,
-unit tests 2 s (157), integration tests 1610 s (126, none ignored), cells 9 s, block flows 659 s
-(seven flows, two at a time, one core each; the one 4-bit chains block, 532 s, is the longest);
-`git status` was clean after it.
+cost per stage and per added cell, and where the CPU goes). CI gives it 60 minutes on as few as
+two cores. To keep within that, the integration tests are one binary (`tests/integration/`, one
+module per topic; `cargo test --release --test integration grade_cases::` runs one) with
+liberty-db's parser compiled once beside it (`crates/liberty-readback`), the grader cases of
+every lab are graded as one batch whose kit-deck DRC is one KLayout run over every case's
+placements merged side by side (`grade::grade_batch`, `signoff::merge`), the abutment screen
+computes each pair of edge profiles once, characterization starts its costliest cells first, a
+damaged chain simulates only its first corner (tt rejects it), the chains, the damaged chains
+and the abutting groups each share one block, and the block flows run two at a time. The latest
+run, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of 2026-12-17
+(commit 59a51df) with the machine's other cores nearly idle, passed in 2209 s (37 min): set-up
+with Debian's Rust and the crates 189 s, build 302 s, unit tests 3 s (157), integration tests
+1243 s (128, none ignored), cells 9 s, block flows 463 s (seven flows, two at a time, one core
+each; the 4-bit chains block, 395 s, is the longest); `git status` was clean after it. The
+issue's 30-minute target is not met yet (docs/unmet.md).
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one

@@ -2,85 +2,120 @@
 
 What `.ci/run` (`make test`, scripts/test.sh) costs on two cores, stage by stage, and what one
 more cell adds to it. scripts/test.sh prints each stage's wall time, each block flow's time, and
-(since this document) each integration test's wall time on its result line (`<12.345 s>`, from
-scripts/test-times.sh) with the tests' times summed per module, and the run's total.
+each integration test's wall time on its result line (`<12.345 s>`, from scripts/test-times.sh)
+with the tests' times summed per module, and the run's total.
 The script rebuilds each test's start from libtest's fixed order (no unstable option, no
 RUSTC_BOOTSTRAP in CI); checked once beside libtest's own `--report-time` on 19 tests (signoff_drc,
 foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed within 8 ms.
 
 ## Sources
 
-- **ci4**: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of main at
-  b49a5fd, 2026-12-17 13:05-14:06 UTC, with the machine's other six cores busy. Stage times below.
-- **itimes**: the integration binary of the same commit alone, `taskset -c 2,3`, two test threads,
-  with libtest's per-test times, finished 13:56 UTC (other helpers' jobs on the other cores): 121
-  tests in 2073.6 s wall. The tests' wall times add up to 4138.5 s, 2.00 times the wall time: both
-  threads were busy throughout, so a test's share of the stage's wall time is its own time x 0.501.
-- **ci3**: the same command at bb5e385 (103 integration tests), 11:00-11:48 UTC: 2852 s.
+- **ci6**: `HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run` on a fresh
+  clone of main at 59a51df, 2026-12-17 18:17-18:54 UTC, the machine's other cores nearly idle:
+  PASS in 2209 s (36.8 min), 4296 s of CPU (194 % of two cores), `git status` clean after it.
+- **ci5**: the same command at 7b50f49 (before this document's batching), 16:26-17:25 UTC, with
+  the other six cores busy with measurements: PASS in 3518 s, 6628 s of CPU (188 %).
+- **tools**: the integration tests of 7b50f49 run once more with every tool (`klayout`, `magic`,
+  `ngspice`, `netgen`, `openroad`, `sta`, `yosys`, `iverilog`) behind a wrapper that logged each
+  call's user + system CPU and folder (`taskset -c 2-5`, two test threads): where the CPU went.
+- **ci4** (b49a5fd, 3636 s) and **ci3** (bb5e385, 2852 s): earlier runs, kept for the trend.
 
-## Stages (ci4, 16 cells: 10 one row high, 6 double height, 3 of them full adders)
+## Stages
 
-| stage | seconds | grows with |
-|---|---:|---|
-| set-up (Debian's Rust, the crates, the venv) | 230 | nothing |
-| build | 563 | source size, not cells |
-| unit and property tests (155) | 3 | nothing measurable |
-| integration tests (121) | 2117 | cells, labs' grader cases, cell pairs (below) |
-| build every cell, merge the Liberty files | 8 | cells (0.5 s each) |
-| block flows (nine, two at a time, one core each) | 715 | full adders, row cells, double-height cells |
-| **whole run** | **3636** | |
+16 cells: 10 one row high, 6 double height, 3 of them full adders. The set-up is the run's total
+less the stages.
 
-The set-up is the run's total less the stages. Block flows (flow's own time; together 1409 s, so
-the stage's wall time is 0.507 of their sum): 4-bit chain of kit fa_1 274 s, of fa28_1 223 s, of
-fa16_1 130 s, the damaged chains 253 s, allcells abutting 210 s (3 flows of 5 cells), allcells
-73 s, its damaged LEF 80 s, abutting with the NPC band moved 83 s, domains (6 double-height
-cells) 83 s. Since then the abutting groups share one block (one ORFS run and one sign-off,
-docs/signoff.md): 184.5 s wall for the 3 flows, 100.7 s for the one block, pinned to two cores;
-an added row cell now adds to that block (a new pair of rows every 4 cells), not a flow.
+| stage | ci5 (s) | ci6 (s) | grows with |
+|---|---:|---:|---|
+| set-up (Debian's Rust, the crates, the venv, the release build) | 264 | 189 | nothing |
+| build (test and bench binaries) | 530 | 302 | source size, not cells |
+| unit and property tests (157) | 2 | 3 | nothing measurable |
+| integration tests (126 / 128) | 2046 | 1243 | cells, labs' grader cases, cell pairs (below) |
+| build every cell, merge the Liberty files | 13 | 9 | cells (0.5 s each) |
+| block flows (seven, two at a time, one core each) | 663 | 463 | full adders, row cells, double-height cells |
+| **whole run** | **3518** | **2209** | |
 
-## Integration tests by module (itimes)
+Block flows in ci6 (each flow's own time; together 895 s, so the stage's wall time is 0.517 of
+their sum): the 4-bit chains of kit fa_1, fa28_1 and fa16_1 in one block 395 s (ORFS 100 s,
+sign-off 12 s, ngspice 107 s, 113 s and 58 s per chain), the damaged chains in one block 142 s,
+allcells abutting (three groups of 5 in one block) 100 s, abutting with the NPC band moved 68 s,
+domains (6 double-height cells) 67 s, allcells 58 s, its damaged LEF 65 s.
 
-Each module's tests' wall times summed (two threads, so the stage's share is half of it):
+## Where the CPU went, and what issue 24 item 2-4 changed
+
+The tool CPU of the integration tests of 7b50f49 (**tools**), 3583 s in all: ngspice 2064 s
+(the Liberty regeneration of views_libs 1109 s, the grader's cases 538 s, M3 sweeps 187 s, the
+adder bench 181 s), KLayout 932 s (the grader's cases 699 s in 76 runs, the abutment pairs 190 s),
+Magic 579 s (the grader's cases 393 s in 251 runs), netgen 1.7 s (56 runs), OpenROAD and OpenSTA
+7 s. What changed, each measured on two cores:
+
+| work | before | after | how |
+|---|---:|---:|---|
+| build of the test and bench binaries | 433 CPU s (integration 196, measure 179, liberty-db 58) | 162 CPU s (integration 74, measure 33, liberty-db 44, its reader 9) | liberty-db's generic parser was compiled again into each binary that called it: now once, unoptimized, in `crates/liberty-readback` (the tests' parses: 2.8 s instead of 0.9 s) |
+| the kit deck on the grader's cases | 76 runs, 699 CPU s, some 9 s a case | one run over the 159 placements of every case, merged side by side: 97 s | `grade::grade_batch` (also `gatelabs grade <folder>`): every submission's checks before DRC, then the deck once over all placements (`signoff::merge`, 32 um apart, markers handed back by x window), then the rest |
+| Magic on the grader's cases | 251 runs, 393 CPU s | the same runs, beside the merged KLayout run | not merged: Magic starts in 0.4 s of a 1-2 s run and reads a large flat layout slowly (20 placements merged: 84 s, with 46 s reading the GDS, against some 30 s one by one) |
+| netgen | 56 runs, 1.7 CPU s | the same | nothing to gain from one session |
+| re-simulated Liberty arcs | 30 sessions, 5.7 CPU s, each halved copy simulated again | the halved copy judged against the same simulated point (`InterpolationCheck::against`); views_libs' inv_1 stand-in dropped (charz_inv checks the same 7x7 pass and failure) | one session per cell would save under 3 s |
+| abutment screen | 16 cells against the 442 kit cells 15.5 s; one grader case 1.8 s | 1.3 s; 0.8 s | a junction computed once per pair of side profiles (884 kit sides show a few dozen) |
+| characterization of every cell at tt and ss (views_libs) | the full adders could end last, alone on one core | 415 s wall, 828 CPU s (199.5 %) | costliest jobs first (planned simulations x transistors) |
+| grade_cases | 981 s in ci5 (beside m3_lsup) | 476 s in ci6; 596 s, 1155 CPU s alone | the merged KLayout run and the faster screen |
+| allcells abutting | 3 ORFS runs, 184.5 s | one block, 100.7 s | every group of 5 its own pair of rows in one die (docs/signoff.md) |
+| damaged chains | 2 ORFS blocks, 178.6 s, 203 CPU s | one block, 129.7 s, 158 CPU s | each damage judged by its own check: the LEF-damaged chain by its own part of LVS (`lvs_by_chain`), the sum-swapped chain by its own simulation (docs/m2_chains.md) |
+| healthy chains | one ORFS block (since c948b53) | the same | |
+| adder bench subset | fa28_1 at the reference point simulated twice | once, shared by two tests | |
+
+Edge classes (item 3) still give 16 classes for 16 cells: the class key holds every drawn
+layer near the side edges, so no two of our cells share one yet; the screen covers every pair.
+
+## Integration tests by module (ci6)
+
+Each module's tests' wall times summed: 2477 s for a stage of 1243 s, so a test's share of the
+stage's wall time is its own time x 0.502.
 
 | module | tests | seconds | scales with |
 |---|---:|---:|---|
-| views_libs | 11 | 1205.5 | every cell: the shared fixture characterizes each cell at the datasheet corners (640.0 s in the test that built it), one arc per cell re-simulated (538.9 s, part of it waiting on that fixture) |
-| grade_quality | 1 | 990.6 | fixed: the references of tg_1, mux2i_1, lsup_1, graded a second time (since 4e97dc0 its measurement runs on grade_cases's reference grades instead: no grading of its own) |
-| grade_cases | 2 | 947.2 | every grader case of every lab: 123 cases in 16 labs, 7.70 s a case, 59.2 s a lab |
-| m3_lsup | 5 | 275.1 | fixed: lsup_1, lsdn_1 |
-| signoff_abut | 3 | 274.2 | every ordered pair of cells and each cell beside the kit's edge profiles (every_cell_abuts: 241.4 s) |
-| adders | 6 | 176.7 | fixed: the adder bench's CI subset (kit fa_1 53.8 s, fa28_1 44.6 s, fa16_1 22.8 s) and two damaged copies |
-| signoff_drc | 6 | 66.1 | fixed (kit inv_1) |
-| views_cold | 1 | 46.6 | the four pass-transistor cells (11.7 s each) |
-| grade_cli | 2 | 43.1 | fixed |
-| views_lef, views_mag, views_verilog, pin_exit, grade_labs | 12 | 32.7 | every cell (2.0 s a cell) |
-| the 19 other modules | 72 | 80.8 | fixed |
+| views_libs | 10 | 901.5 | every cell: the shared fixture characterizes each cell at tt and ss (458.4 s in the test that built it), one arc per cell re-simulated (416.1 s, most of it waiting on that fixture) |
+| m3_lsup | 5 | 539.9 | fixed: lsup_1, lsdn_1 (436.3 s of it the lsdn_1 rest test, whose three sweeps wait for rayon's workers while grade_cases holds them) |
+| grade_cases | 2 | 476.3 | every grader case of every lab: 123 cases in 16 labs |
+| signoff_abut | 4 | 186.8 | every ordered pair of cells and each cell beside the kit's edge profiles (every_cell_abuts: 169.3 s) |
+| adders | 6 | 137.8 | fixed: the adder bench's CI subset and two damaged copies |
+| signoff_drc | 6 | 80.7 | fixed (kit inv_1) |
+| views_cold | 1 | 34.5 | the four pass-transistor cells |
+| views_lef, views_mag, views_verilog, pin_exit, grade_labs | 12 | 25.5 | every cell |
+| the 21 other modules | 82 | 94.1 | fixed |
 
 ## Cost of one more cell
 
-Each figure is seconds of the whole run's wall time on two cores: a test's time x 0.501, a block
-flow's time x 0.507; a test over every cell is divided by 16, a pair test by its growth from 16 x
-16 to 17 x 17 pairs (33/256 of its time, an upper bound since the kit-profile part grows only by
-1/16). The share of views_libs per cell is its module's time over 16 cells; double-height cells
-are not separated from row cells there, nor in grade_cases (taken at the mean lab, 59.2 s).
+Each figure is seconds of the whole run's wall time on two cores: a test's time x 0.502, a block
+flow's time x 0.517. Characterization is taken per cell from the tool CPU of views_libs's fixture
+(**tools**, scaled by 828/1109 to the fixture's CPU measured alone) at two cores (x 0.5): a row
+cell other than a full adder 20.3 CPU s (the mean of tg_1, mux2i_1, xnx2_1, cplsum_1, tgmaj_1,
+ha_1 and xnx8_1), a full adder 219 CPU s (fa16_1 118, fa28_1 257, fa28_2 281), a double-height
+cell 4.9 CPU s. A lab's grader cases are grade_cases over 16 labs, 14.9 s, less for a lab
+without a level shifter; a level-shifter lab adds its cases' flip sweeps (470 CPU s over four
+labs, 59 s a lab). The abutment pairs grow from 16 x 16 to 17 x 17 (33/256 of every_cell_abuts,
+an upper bound).
 
 | added | what it adds | seconds |
 |---|---|---:|
-| row cell | views_libs 37.7, its lab's grader cases 29.7, abutment 15.6, other views 1.0, allcells abutting (a fifth cell per 4 added: 210/3/4 s) 8.9, allcells and its damaged copy (their time over 10 cells, an upper bound) 7.8, cells 0.5 | **101** |
-| double-height cell | the same integration tests 84.0, domains block (83/6 s, an upper bound) 7.0, cells 0.5 | **92** |
-| full adder | a row cell 101, its 4-bit chain flow (mean of fa16_1's and fa28_1's, 176.5 s) 89.5, its line in the adder bench (mean of fa16_1 and fa28_1, 33.7 s) 16.9 | **208** |
+| row cell | characterization 10.1, its lab's grader cases 14.9, abutment 11.0, other views 0.8, re-simulated arcs 0.2, allcells and its damaged LEF (their time over 10 cells) 6.4, allcells abutting (its time over 10 cells) 5.2, cells 0.5 | **49** |
+| double-height cell | characterization 2.5, its lab's grader cases 14.9 (a level shifter 74), abutment 11.0, other views 0.8, domains block (67 s over 6 cells) 5.8, cells 0.5 | **36** (a level shifter **95**) |
+| full adder | a row cell's 49 with characterization 109 instead of 10.1, its chain in the chain block (its simulations, 85.5 s for fa16_1's and fa28_1's on average, and a third of ORFS, 33 s) 61, its line in the adder bench (mean of fa16_1 and fa28_1, 32.6 s) 16.4 | **226** |
 
-A pass-transistor cell adds views_cold's 5.8 s as well.
+A pass-transistor cell adds views_cold's 4.3 s as well. The full adder's largest part is its
+characterization: 1788 transients at each corner for fa28_1 (6 arcs, 18 sensitizing states,
+7 x 7 points, both edges), some 0.14 s each.
 
-## Targets (issue 24 item 5), measured at b49a5fd
+## Targets (issue 24 item 5), measured in ci6 at 59a51df
 
 | target | measured | |
 |---|---:|---|
-| whole `.ci/run` within 30 minutes (1800 s) on two cores | 3636 s (ci4) | (missed: CI run within 30 minutes on two cores) |
-| at most 30 s of CI per added row cell | 101 s | (missed: CI per added row cell <= 30 s) |
-| at most 90 s of CI per added full adder | 208 s | (missed: CI per added full adder <= 90 s) |
+| whole `.ci/run` within 30 minutes (1800 s) on two cores | 2209 s (ci6) | (missed: CI run within 30 minutes on two cores) |
+| at most 30 s of CI per added row cell | 49 s | (missed: CI per added row cell <= 30 s) |
+| at most 90 s of CI per added full adder | 226 s | (missed: CI per added full adder <= 90 s) |
 
-The three largest per-cell shares are views_libs (every cell characterized at every datasheet
-corner), the grader cases of the cell's lab and the abutment pairs; issue 24 items 2-4 batch those
-tool runs. Remeasure from the next full CI log: the per-test times are on the result lines and the
-per-module sums after the test result.
+What is left is simulation and DRC itself: the Liberty regeneration of every cell at tt and ss
+(828 CPU s, 538 of it the two 28-device full adders), the grader's flip sweeps of the level
+shifters (470 CPU s: 45 points of 121 ns at a 10 ps step each, which a coarser step would change:
+a 100 ps step moved a flip by up to 100 ps) and Magic per placement (393 CPU s), the chains'
+103-vector simulations (257 s) and the block flows' ORFS runs.
