@@ -206,3 +206,38 @@ fn bad_inputs_are_clear_errors() {
         .to_string();
     assert!(garbage.contains("cannot read GDS"), "{garbage}");
 }
+
+/// A layout in a finer database unit (0.5 nm) beside a 1 nm one: the batch merges at the finer
+/// unit, so its kit-deck markers, a shape off the 5 nm grid by half a nanometre among them, are
+/// the ones it has when checked alone.
+#[test]
+fn a_finer_database_unit_keeps_its_markers_in_a_batch() {
+    let dir = test_dir("drc_batch_dbu");
+    let clean = tap_wrap(&inv_gds(&dir), INV, &dir.join("clean.gds")).unwrap();
+    let fine = dir.join("fine.gds");
+    let python = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(".venv/bin/python");
+    let script = "import sys, klayout.db as db\n\
+        src = db.Layout(); src.read(sys.argv[1])\n\
+        out = db.Layout(); out.dbu = 0.0005\n\
+        top = out.create_cell(sys.argv[2]); top.copy_tree(src.cell(sys.argv[2]))\n\
+        top.shapes(out.layer(68, 20)).insert(db.DBox(0.3005, 0.34, 0.9, 0.6))\n\
+        out.write(sys.argv[3])\n";
+    let status = std::process::Command::new(&python)
+        .args(["-c", script, clean.gds.to_str().unwrap(), &clean.top, fine.to_str().unwrap()])
+        .status()
+        .unwrap();
+    assert!(status.success(), "writing {}", fine.display());
+    let alone = klayout_drc(&fine, &clean.top, &dir.join("fine_alone")).unwrap();
+    println!("{}", alone.summary());
+    assert!(!alone.is_clean(), "the half-nanometre sliver finds nothing alone");
+    let out: Vec<_> = (0..2).map(|k| dir.join(format!("batch_{k}"))).collect();
+    let jobs = [
+        signoff::DrcJob { gds: &clean.gds, top: &clean.top, out_dir: &out[0] },
+        signoff::DrcJob { gds: &fine, top: &clean.top, out_dir: &out[1] },
+    ];
+    let (_, klayout) = signoff::both_decks(&jobs, &dir.join("batch")).unwrap();
+    let klayout: Vec<_> = klayout.into_iter().map(Result::unwrap).collect();
+    assert!(klayout[0].is_clean(), "{}", klayout[0].summary());
+    assert_eq!(klayout[1].summary(), alone.summary(), "the finer layout in a batch");
+    assert_eq!(klayout[1].total, alone.total);
+}
