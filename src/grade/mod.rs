@@ -7,7 +7,8 @@
 //! reference without changing pass/fail; [`report`] shows them as a table, JSON or a CSV
 //! gradebook. Expected outputs come from the lab's
 //! Verilog model ([`expect`]), simulated levels from ngspice ([`sim`]). A folder of
-//! submissions is graded in parallel. Scratch files go to `<out>/<lab>/<submission>/`.
+//! submissions is graded as one batch ([`grade_batch`]: side by side, with the kit's DRC deck
+//! run once over all of them). Scratch files go to `<out>/<lab>/<submission>/`.
 //!
 //! A tool that cannot be run to its end ([`ToolError`]) is an infrastructure error: grading
 //! stops with it and gives no grade, since it says nothing about any submission.

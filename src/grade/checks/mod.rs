@@ -299,13 +299,9 @@ pub struct CheckResult {
     pub seconds: f64,
 }
 
-/// Runs every check of [`registry`] on `ctx`, stopping at an infrastructure error.
-pub fn run_all(ctx: &mut Context) -> Result<Vec<CheckResult>, ToolError> {
-    run_checks(&registry(), ctx)
-}
-
-/// The checks of [`registry`] before the DRC checks: a batch runs them for every submission,
-/// then each DRC deck once over all of them, then [`run_from_drc`].
+/// The checks of [`registry`] before the DRC checks, stopping at an infrastructure error: a
+/// grade runs them, then [`run_from_drc`] (a batch runs each DRC deck once over all its
+/// submissions in between).
 pub fn run_before_drc(ctx: &mut Context) -> Result<Vec<CheckResult>, ToolError> {
     let checks = registry();
     run_checks(&checks[..first_drc(&checks)], ctx)
@@ -411,8 +407,9 @@ mod tests {
         let work_dir = tool::tests::scratch("checks_blocked");
         let submission = Submission::resolve(&work_dir.join("none.gds"), &lab.name, &lab.cell);
         let mut ctx = Context::new(&lab, &[], &[], &submission, work_dir.clone());
-        let results = run_all(&mut ctx).unwrap();
-        assert_eq!(results.len(), names().len());
+        let mut results = run_before_drc(&mut ctx).unwrap();
+        results.extend(run_from_drc(&mut ctx).unwrap());
+        assert_eq!(results.len(), names().len(), "the two parts run every check once");
         assert!(!results[0].passed, "{:?}", results[0]);
         for r in &results[1..] {
             assert_eq!((r.outcome.score, r.outcome.reason.as_str()), (0.0, "not run: build failed"), "{}", r.check);
