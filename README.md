@@ -43,8 +43,9 @@ run, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of
 (commit 59a51df) with the machine's other cores nearly idle, passed in 2209 s (37 min): set-up
 with Debian's Rust and the crates 189 s, build 302 s, unit tests 3 s (157), integration tests
 1243 s (128, none ignored), cells 9 s, block flows 463 s (seven flows, two at a time, one core
-each; the 4-bit chains block, 395 s, is the longest); `git status` was clean after it. The
-issue's 30-minute target is not met yet (docs/unmet.md).
+each; the 4-bit chains block, 395 s, is the longest); `git status` was clean after it. The same
+command on commit a74424c an hour later passed in 2825 s (47 min): the same work took 28 % more
+CPU that hour (docs/bench/ci.md). The issue's 30-minute target is not met yet (docs/unmet.md).
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one

@@ -13,6 +13,13 @@ foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed wit
 - **ci6**: `HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run` on a fresh
   clone of main at 59a51df, 2026-12-17 18:17-18:54 UTC, the machine's other cores nearly idle:
   PASS in 2209 s (36.8 min), 4296 s of CPU (194 % of two cores), `git status` clean after it.
+- **ci7**: the same command at a74424c (ci6 and two small changes: the merged layout's database
+  unit, the grader's run_all removed), 19:05-19:52 UTC, the other cores idle: PASS in 2825 s
+  (set-up 206, build 355, unit 2, integration 1678 (129 tests), cells 8, block flows 576), but
+  5512 s of CPU (195 %) for the same work that took 4296 s in ci6: the machine ran 28 % slower
+  per unit of work that hour, every stage alike (grade_cases 658 s against 476 s, the Liberty
+  fixture 546 s against 458 s). Stage figures below are ci6's; a run's seconds on this kind of
+  machine vary by that much.
 - **ci5**: the same command at 7b50f49 (before this document's batching), 16:26-17:25 UTC, with
   the other six cores busy with measurements: PASS in 3518 s, 6628 s of CPU (188 %).
 - **tools**: the integration tests of 7b50f49 run once more with every tool (`klayout`, `magic`,
@@ -110,7 +117,7 @@ characterization: 1788 transients at each corner for fa28_1 (6 arcs, 18 sensitiz
 
 | target | measured | |
 |---|---:|---|
-| whole `.ci/run` within 30 minutes (1800 s) on two cores | 2209 s (ci6) | (missed: CI run within 30 minutes on two cores) |
+| whole `.ci/run` within 30 minutes (1800 s) on two cores | 2209 s (ci6; ci7, the same work an hour later, 2825 s) | (missed: CI run within 30 minutes on two cores) |
 | at most 30 s of CI per added row cell | 49 s | (missed: CI per added row cell <= 30 s) |
 | at most 90 s of CI per added full adder | 226 s | (missed: CI per added full adder <= 90 s) |
 
