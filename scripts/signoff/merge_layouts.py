@@ -1,5 +1,5 @@
 """Lay several GDS top cells, each flattened, side by side in one flat layout, so that one
-run of a DRC deck checks them all (src/signoff/batch.rs splits the findings back).
+run of a DRC deck checks them all (scripts/signoff/klayout_drc_many.rb splits the findings back).
 
 usage: merge_layouts.py JOBS GAP_UM OUT_GDS TOP
 JOBS: a file of lines "<gds> <top cell>". Each cell's bounding box starts GAP_UM after the

@@ -257,7 +257,6 @@ impl CellCharacterization {
     }
 }
 
-/// Characterize `spec` at `corner` in one ngspice session with every registered procedure.
 /// A job's expected cost, to start the costliest first: its planned simulations times its
 /// transistors (ngspice's time per transient grows with both). 0 when it cannot be planned
 /// (the job then fails, quickly, when run).
@@ -269,6 +268,7 @@ pub fn planned_cost(spec: &CellSpec, corner: &Corner, options: &CharOptions) -> 
     sims * job.subckt.fets.len().max(1)
 }
 
+/// Characterize `spec` at `corner` in one ngspice session with every registered procedure.
 pub fn characterize(
     spec: &CellSpec,
     corner: &Corner,

@@ -31,7 +31,7 @@ use lab::Lab;
 use quality::{Quality, ReferenceFigures};
 use rayon::prelude::*;
 use serde::Serialize;
-use crate::signoff::{both_decks, DrcJob};
+use crate::signoff::{both_decks, DrcJob, SignoffError};
 use crate::tool::{self, ToolError};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -231,7 +231,6 @@ pub const BATCH_DIR: &str = ".batch_drc";
 /// Both DRC decks once over every placement of every started submission; each submission's
 /// DRC checks get their reports.
 fn drc_together(started: &mut [Started], dir: &Path) -> Result<(), ToolError> {
-    let [magic_check, klayout_check] = checks::drc_check_names();
     // (submission, placement GDS, top cell, report folder), in the order of each one's contexts.
     let mut layouts = Vec::new();
     for (k, s) in started.iter().enumerate() {
@@ -242,21 +241,17 @@ fn drc_together(started: &mut [Started], dir: &Path) -> Result<(), ToolError> {
         }
     }
     let jobs: Vec<DrcJob> = layouts.iter().map(|(_, gds, top, out_dir)| DrcJob { gds, top, out_dir }).collect();
+    // A merge or a merged KLayout run that failed for any reason but a tool that could not be
+    // run leaves each submission to run the deck alone; Magic's runs are each submission's own
+    // already, errors included.
+    let fallback = |e: SignoffError| e.infrastructure().cloned().map_or(Ok(None), Err);
     let (magic, klayout) = match both_decks(&jobs, dir) {
-        Ok(reports) => reports,
-        Err(e) => match e.infrastructure() {
-            Some(e) => return Err(e.clone()),
-            None => return Ok(()),
-        },
+        Ok((magic, klayout)) => (Some(magic), klayout.map(Some).or_else(fallback)?),
+        Err(e) => (None, fallback(e)?),
     };
-    for (check, reports) in [(magic_check, magic), (klayout_check, klayout)] {
-        if let Some(Err(e)) = reports.first() {
-            if let Some(e) = e.infrastructure() {
-                return Err(e.clone());
-            }
-            // The merged run failed: each submission runs this deck alone.
-            continue;
-        }
+    let [magic_check, klayout_check] = checks::drc_check_names();
+    let decks = [(magic_check, magic), (klayout_check, klayout.map(|reports| reports.into_iter().map(Ok).collect()))];
+    for (check, reports) in decks.into_iter().filter_map(|(check, reports)| Some((check, reports?))) {
         let mut per_submission: Vec<Vec<_>> = started.iter().map(|_| Vec::new()).collect();
         for ((k, ..), report) in layouts.iter().zip(reports) {
             per_submission[*k].push(report);

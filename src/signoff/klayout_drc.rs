@@ -55,9 +55,7 @@ pub fn klayout_drc_merged(merged: &MergedLayout, jobs: &[DrcJob], dir: &Path) ->
     let mut layouts = Vec::with_capacity(jobs.len());
     for (job, w) in jobs.iter().zip(&merged.windows) {
         let out = output_dir(job.out_dir)?;
-        let report = out.join("klayout_drc.lyrdb");
-        // A stale report from an earlier run must not pass for this one.
-        let _ = std::fs::remove_file(&report);
+        let report = fresh_report(&out, &[])?;
         windows.push_str(&format!("{} {} {} {} {}\n", w.left, w.right, w.shift, job.top, report.display()));
         layouts.push((job.gds.to_path_buf(), job.top, out));
     }
@@ -71,14 +69,7 @@ pub fn klayout_drc_merged(merged: &MergedLayout, jobs: &[DrcJob], dir: &Path) ->
 fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], start: Instant) -> Result<Vec<DrcReport>> {
     let mut list = String::new();
     for (gds, top, dir) in layouts {
-        let report = dir.join("klayout_drc.lyrdb");
-        // A stale report from an earlier run must not pass for this one.
-        let _ = std::fs::remove_file(&report);
-        for path in [gds, &report] {
-            if path.to_str().is_none_or(|p| p.contains(char::is_whitespace)) {
-                return Err(SignoffError::tool("klayout", format!("path {} has white space or is not UTF-8", path.display())));
-            }
-        }
+        let report = fresh_report(dir, &[gds])?;
         list.push_str(&format!("{} {} {}\n", gds.display(), top, report.display()));
     }
     let run_dir = &layouts[0].2;
@@ -86,6 +77,20 @@ fn run_deck(layouts: &[(PathBuf, &str, PathBuf)], start: Instant) -> Result<Vec<
     std::fs::write(&job_list, list).map_err(|e| SignoffError::tool("klayout", format!("{}: {e}", job_list.display())))?;
     let run = run_runner(&[format!("jobs={}", job_list.display())], run_dir)?;
     reports(layouts, &run, "check (hierarchy kept)", start)
+}
+
+/// `<dir>/klayout_drc.lyrdb`, any report an earlier run left there removed (it must not pass
+/// for this run's), checked with `inputs` for white space: the runner reads paths from
+/// space-separated lines.
+fn fresh_report(dir: &Path, inputs: &[&Path]) -> Result<PathBuf> {
+    let report = dir.join("klayout_drc.lyrdb");
+    let _ = std::fs::remove_file(&report);
+    for path in inputs.iter().copied().chain([report.as_path()]) {
+        if path.to_str().is_none_or(|p| p.contains(char::is_whitespace)) {
+            return Err(SignoffError::tool("klayout", format!("path {} has white space or is not UTF-8", path.display())));
+        }
+    }
+    Ok(report)
 }
 
 /// `scripts/signoff/klayout_drc_many.rb` with the kit deck and `defines`, from `dir`.

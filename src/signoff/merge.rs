@@ -70,21 +70,17 @@ impl MergedLayout {
 }
 
 /// Both decks on every job: the kit's KLayout deck once over the jobs merged in `dir`, and
-/// beside it Magic on each job's layout alone; each job's reports go to its `out_dir`. The
-/// Magic reports, then the KLayout ones, in job order. A merged run that failed gives its
-/// error for every job.
-pub fn both_decks(jobs: &[DrcJob], dir: &Path) -> Result<(Vec<Result<DrcReport>>, Vec<Result<DrcReport>>)> {
+/// beside it Magic on each job's layout alone; each job's reports go to its `out_dir`. Magic's
+/// report or error per job, and the merged KLayout run's reports in job order or its error.
+#[allow(clippy::type_complexity)]
+pub fn both_decks(jobs: &[DrcJob], dir: &Path) -> Result<(Vec<Result<DrcReport>>, Result<Vec<DrcReport>>)> {
     use rayon::prelude::*;
     if jobs.is_empty() {
-        return Ok((Vec::new(), Vec::new()));
+        return Ok((Vec::new(), Ok(Vec::new())));
     }
     let merged = MergedLayout::new(jobs, dir)?;
-    let (magic, klayout) = rayon::join(
+    Ok(rayon::join(
         || jobs.par_iter().map(|job| super::magic_drc::magic_drc(job.gds, job.top, job.out_dir)).collect(),
-        || match super::klayout_drc::klayout_drc_merged(&merged, jobs, &dir.join("klayout")) {
-            Ok(reports) => reports.into_iter().map(Ok).collect(),
-            Err(e) => jobs.iter().map(|_| Err(e.repeated("klayout"))).collect(),
-        },
-    );
-    Ok((magic, klayout))
+        || super::klayout_drc::klayout_drc_merged(&merged, jobs, &dir.join("klayout")),
+    ))
 }

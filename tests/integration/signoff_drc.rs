@@ -171,9 +171,9 @@ fn a_batch_of_layouts_keeps_each_ones_violations() {
             .map(|(p, o)| signoff::DrcJob { gds: &p.gds, top: &p.top, out_dir: o })
             .collect();
         let (magic, klayout) = signoff::both_decks(&jobs, &dir.join(format!("{order}_merged").replace(' ', "_"))).unwrap();
-        for (reports, alone) in [(magic, &magic_alone), (klayout, &klayout_alone)] {
+        let magic: Vec<_> = magic.into_iter().map(Result::unwrap).collect();
+        for (reports, alone) in [(magic, &magic_alone), (klayout.unwrap(), &klayout_alone)] {
             for (placed, report) in layouts.iter().zip(reports) {
-                let report = report.unwrap();
                 let is_damaged = std::ptr::eq(*placed, &damaged);
                 assert_eq!(report.is_clean(), !is_damaged, "{order}, {:?}:\n{}", report.deck, report.summary());
                 if is_damaged {
@@ -236,7 +236,7 @@ fn a_finer_database_unit_keeps_its_markers_in_a_batch() {
         signoff::DrcJob { gds: &fine, top: &clean.top, out_dir: &out[1] },
     ];
     let (_, klayout) = signoff::both_decks(&jobs, &dir.join("batch")).unwrap();
-    let klayout: Vec<_> = klayout.into_iter().map(Result::unwrap).collect();
+    let klayout = klayout.unwrap();
     assert!(klayout[0].is_clean(), "{}", klayout[0].summary());
     assert_eq!(klayout[1].summary(), alone.summary(), "the finer layout in a batch");
     assert_eq!(klayout[1].total, alone.total);

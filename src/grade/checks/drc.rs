@@ -14,8 +14,8 @@ pub enum Drc {
 }
 
 impl Drc {
-    /// The deck on every context. KLayout takes them all in one process (its start-up
-    /// costs more than a small cell's check); Magic starts fast, so its runs go side by side.
+    /// The deck on every context: KLayout once over them all merged (loading its rules costs
+    /// as much as a small cell's check); Magic starts fast, so its runs go side by side.
     fn decks(&self, contexts: &[(&str, &Placement)], work_dir: &Path) -> Vec<signoff::Result<DrcReport>> {
         let dirs: Vec<_> = contexts.iter().map(|(context, _)| super::drc_dir(work_dir, context)).collect();
         match self {
