@@ -13,9 +13,9 @@ use super::{Result, SignoffError};
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
 
-/// The space between two merged layouts, um: more than twice the longest distance a rule of
-/// either deck measures (Magic's LU.3, a diffusion within 15 um of a tap; the kit deck's
-/// dnwell.2, 6.3 um), so no layout sees another, nor a tap of another, in either deck.
+/// The space between two merged layouts, um: five times the longest distance a rule of the
+/// kit deck measures (dnwell.2, 6.3 um), so no layout sees another; and more than twice
+/// Magic's (LU.3, a diffusion within 15 um of a tap), should Magic ever check a merged layout.
 pub const GAP_UM: f64 = 32.0;
 
 /// The merged layout's top cell.

@@ -59,8 +59,8 @@ fn a_lone_cell_misses_its_taps_in_magic() {
         .rules
         .iter()
         .all(|r| !r.first.is_empty() && !r.text.is_empty()));
-    // Merged between two tapped copies, the lone cell still misses its taps: no rule reaches
-    // across the gap between merged layouts (a tap within 15 um would satisfy LU.2).
+    // In a batch between two tapped copies (Magic checks each layout alone), the lone cell
+    // keeps exactly its tap faults and the tapped copies stay clean.
     let tapped = tap_wrap(&inv_gds(&dir), INV, &dir.join("tapped.gds")).unwrap();
     let lone = inv_gds(&dir);
     let out: Vec<_> = (0..3).map(|k| dir.join(format!("batch_{k}"))).collect();
