@@ -45,7 +45,7 @@ with Debian's Rust and the crates 189 s, build 302 s, unit tests 3 s (157), inte
 1243 s (128, none ignored), cells 9 s, block flows 463 s (seven flows, two at a time, one core
 each; the 4-bit chains block, 395 s, is the longest); `git status` was clean after it. The same
 command on commit a74424c an hour later passed in 2825 s (47 min): the same work took 28 % more
-CPU that hour (docs/bench/ci.md). The issue's 30-minute target is not met yet (docs/unmet.md).
+CPU that hour (docs/bench/ci.md); on 4c12ba2 (the last code change) in 2556 s (43 min). The issue's 30-minute target is not met yet (docs/unmet.md).
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one
