@@ -45,6 +45,7 @@ fn cells(build: &Path) -> Vec<(PreparedCell, &'static str)> {
                     gds: PathBuf::new(),
                     lef: PathBuf::new(),
                     charz_netlist: cdl.clone(),
+                    lvs_spice: cdl.clone(),
                     pex_spice: cdl,
                     complement_netlist: None,
                     view,

@@ -1,7 +1,7 @@
 //! A lab's reference netlist (CDL with `X` transistors, as the lab folders hold), read as
 //! far as the device list needs: the transistors of one subcircuit with their nets, model,
 //! width and length, and parallel fingers merged the way netgen merges them (same model,
-//! gate, length and node pair; widths summed; named after the first finger).
+//! gate, body, length and node pair; widths summed; named after the first finger).
 use crate::tech::Device;
 use anyhow::{bail, Context, Result};
 use std::path::Path;
@@ -15,11 +15,14 @@ pub struct CdlDevice {
     pub drain: String,
     pub gate: String,
     pub source: String,
+    pub body: String,
     /// Total width over the fingers, nm.
     pub w: i64,
     pub l: i64,
     /// Line of the first finger.
     pub line: usize,
+    /// How many lines of the netlist netgen merges into this device (1: a device of its own).
+    pub fingers: usize,
 }
 
 /// The devices of subcircuit `cell` in the netlist at `path`, fingers merged.
@@ -53,8 +56,11 @@ fn parse_devices(text: &str, cell: &str) -> Result<Vec<CdlDevice>> {
             _ => {}
         }
         let device = parse_device(&words, line).with_context(|| format!("line {line}"))?;
-        match devices.iter_mut().find(|d| d.device == device.device && d.gate == device.gate && d.l == device.l && same_pair(d, &device)) {
-            Some(d) => d.w += device.w,
+        match devices.iter_mut().find(|d| d.device == device.device && d.gate == device.gate && d.body == device.body && d.l == device.l && same_pair(d, &device)) {
+            Some(d) => {
+                d.w += device.w;
+                d.fingers += 1;
+            }
             None => devices.push(device),
         }
     }
@@ -73,7 +79,7 @@ fn same_pair(a: &CdlDevice, b: &CdlDevice) -> bool {
 
 /// `X<name> <d> <g> <s> <b> sky130_fd_pr__<model> w=<um> l=<um>`.
 fn parse_device(words: &[&str], line: usize) -> Result<CdlDevice> {
-    let [name, drain, gate, source, _body, model, params @ ..] = words else {
+    let [name, drain, gate, source, body, model, params @ ..] = words else {
         bail!("expected `X<name> <d> <g> <s> <b> <model> w=<um> l=<um>`, found `{}`", words.join(" "));
     };
     let Some(name) = name.strip_prefix(['X', 'x']) else {
@@ -96,7 +102,18 @@ fn parse_device(words: &[&str], line: usize) -> Result<CdlDevice> {
     let (Some(w), Some(l)) = (w, l) else {
         bail!("device {name}: expected both w= and l=");
     };
-    Ok(CdlDevice { name: name.to_string(), device, drain: drain.to_string(), gate: gate.to_string(), source: source.to_string(), w, l, line })
+    Ok(CdlDevice {
+        name: name.to_string(),
+        device,
+        drain: drain.to_string(),
+        gate: gate.to_string(),
+        source: source.to_string(),
+        body: body.to_string(),
+        w,
+        l,
+        line,
+        fingers: 1,
+    })
 }
 
 #[cfg(test)]
@@ -120,8 +137,17 @@ XMO A A A A sky130_fd_pr__nfet_01v8 w=9 l=0.15
     fn parallel_fingers_merge_either_way_round_under_the_first_name() {
         let d = parse_devices(FA_PART, "gatelabs__t").unwrap();
         assert_eq!(d.len(), 3, "{d:?}");
-        assert_eq!((d[0].name.as_str(), d[0].w, d[0].line), ("MNC1", 840, 3));
+        assert_eq!((d[0].name.as_str(), d[0].w, d[0].line, d[0].fingers), ("MNC1", 840, 3, 2));
+        assert_eq!((d[1].name.as_str(), d[1].fingers), ("MN1", 1));
         assert_eq!((d[2].name.as_str(), d[2].device, d[2].gate.as_str()), ("MP1", Device::PfetHvt, "A"));
+    }
+
+    #[test]
+    fn fingers_on_different_bodies_stay_apart() {
+        let text = FA_PART.replace("XMNC2 VGND CN COUT VNB", "XMNC2 VGND CN COUT VGND");
+        let d = parse_devices(&text, "gatelabs__t").unwrap();
+        assert_eq!(d.len(), 4, "{d:?}");
+        assert_eq!((d[0].w, d[0].fingers, d[1].name.as_str()), (420, 1, "MNC2"));
     }
 
     #[test]

@@ -126,7 +126,7 @@ pub fn lvs(
     }
     let report = dir.join(format!("{cell}.netgen.txt"));
     let _ = std::fs::remove_file(&report);
-    let setup = tool::sky130a().join("libs.tech/netgen/sky130A_setup.tcl");
+    let setup = netgen_setup();
     let layout_arg = format!("{} {cell}", extracted.display());
     let reference_arg = format!("{} {cell}", reference_copy.display());
     let args = [
@@ -154,6 +154,61 @@ pub fn lvs(
     result.report_file = report;
     result.seconds = run.seconds;
     Ok(result)
+}
+
+/// The kit's netgen setup file, given to every LVS run: it says which devices netgen merges
+/// and how far their properties may differ.
+pub fn netgen_setup() -> PathBuf {
+    tool::sky130a().join("libs.tech/netgen/sky130A_setup.tcl")
+}
+
+/// The relative tolerance the kit's netgen setup gives `property` (`w`, `l`) of `model`'s
+/// devices: netgen passes a pair whose difference over their mean is at most this.
+pub fn kit_property_tolerance(model: &str, property: &str) -> Result<f64> {
+    let setup = netgen_setup();
+    let text = std::fs::read_to_string(&setup).map_err(|e| SignoffError::io(&setup, e))?;
+    property_tolerance(&text, model, property)
+        .map_err(|why| SignoffError::tool("netgen setup", format!("{}: {why}", setup.display())))
+}
+
+/// The tolerance of `property` of `model` in the text of a netgen setup file: the
+/// `property "-circuit1 $dev" tolerance {w 0.01} {l 0.01}` lines (both circuits) inside a
+/// `foreach dev $devices` loop whose list (`set devices {}`, then `lappend devices ...`)
+/// names `model`. No such line, an unreadable value, or two lines that disagree is an error
+/// naming the line, never a default.
+pub fn property_tolerance(setup: &str, model: &str, property: &str) -> std::result::Result<f64, String> {
+    let mut devices: Vec<&str> = Vec::new();
+    let mut looped: Vec<&str> = Vec::new();
+    let mut found: Vec<(usize, f64)> = Vec::new();
+    for (index, raw) in setup.lines().enumerate() {
+        let words: Vec<&str> = raw.split_whitespace().collect();
+        match words.as_slice() {
+            ["set", "devices", "{}"] => devices.clear(),
+            ["lappend", "devices", names @ ..] => devices.extend(names),
+            ["foreach", "dev", "$devices", "{"] => looped = devices.clone(),
+            ["property", ..] if words.contains(&"tolerance") && raw.contains("$dev") && looped.contains(&model) => {
+                let line = index + 1;
+                let pairs = raw.split_once("tolerance").map(|(_, rest)| rest).unwrap_or_default();
+                for pair in pairs.split('}').map(|p| p.trim().trim_start_matches('{')).filter(|p| !p.is_empty()) {
+                    let [name, value] = pair.split_whitespace().collect::<Vec<_>>()[..] else {
+                        return Err(format!("line {line}: `{pair}` is not `{{property value}}`"));
+                    };
+                    if name == property {
+                        let value: f64 = value.parse().map_err(|_| format!("line {line}: tolerance `{value}` of {property} is not a number"))?;
+                        found.push((line, value));
+                    }
+                }
+            }
+            _ => {}
+        }
+    }
+    match found.as_slice() {
+        [] => Err(format!("no tolerance of `{property}` for {model}")),
+        [(_, first), rest @ ..] => match rest.iter().find(|(_, v)| v != first) {
+            Some((line, v)) => Err(format!("tolerances of `{property}` for {model} disagree: {first} and {v} (line {line})")),
+            None => Ok(*first),
+        },
+    }
 }
 
 /// Reads netgen's comparison report (the file given as its last `lvs` argument).
@@ -331,6 +386,59 @@ Property errors were found.
         let r = parse_netgen_report(row);
         assert_eq!(r.count_differences[0].reference, "sky130_fd_pr__pfet_01v8_hvt (4)");
         assert_eq!(r.model_counts[0].reference, 4);
+    }
+
+    const SETUP: &str = "\
+set devices {}
+lappend devices sky130_fd_pr__res_generic_po
+foreach dev $devices {
+    property \"-circuit1 $dev\" tolerance {l 0.05} {w 0.05}
+}
+set devices {}
+lappend devices sky130_fd_pr__nfet_01v8
+lappend devices sky130_fd_pr__pfet_01v8_hvt
+foreach dev $devices {
+    if {[lsearch $cells1 $dev] >= 0} {
+	property \"-circuit1 $dev\" parallel enable
+	property \"-circuit1 $dev\" tolerance {w 0.01} {l 0.02}
+    }
+    if {[lsearch $cells2 $dev] >= 0} {
+	property \"-circuit2 $dev\" tolerance {w 0.01} {l 0.02}
+    }
+}
+";
+
+    #[test]
+    fn tolerances_come_from_the_loop_over_the_model() {
+        assert_eq!(property_tolerance(SETUP, "sky130_fd_pr__pfet_01v8_hvt", "w"), Ok(0.01));
+        assert_eq!(property_tolerance(SETUP, "sky130_fd_pr__nfet_01v8", "l"), Ok(0.02));
+        assert_eq!(property_tolerance(SETUP, "sky130_fd_pr__res_generic_po", "w"), Ok(0.05));
+    }
+
+    #[test]
+    fn a_missing_garbled_or_disagreeing_tolerance_is_an_error() {
+        let missing = property_tolerance(SETUP, "sky130_fd_pr__nfet_01v8_lvt", "w").unwrap_err();
+        assert!(missing.contains("no tolerance of `w` for sky130_fd_pr__nfet_01v8_lvt"), "{missing}");
+        assert!(property_tolerance(SETUP, "sky130_fd_pr__nfet_01v8", "nf").is_err());
+        let garbled = SETUP.replace("{w 0.01} {l 0.02}\n    }\n}", "{w 0.0x1} {l 0.02}\n    }\n}");
+        let e = property_tolerance(&garbled, "sky130_fd_pr__nfet_01v8", "w").unwrap_err();
+        assert!(e.contains("line 15") && e.contains("`0.0x1`"), "{e}");
+        let torn = SETUP.replace("{w 0.01} {l 0.02}\n    }\n}", "{w} {l 0.02}\n    }\n}");
+        assert!(property_tolerance(&torn, "sky130_fd_pr__nfet_01v8", "l").unwrap_err().contains("`w` is not"));
+        let split = SETUP.replace("{w 0.01} {l 0.02}\n    }\n}", "{w 0.015} {l 0.02}\n    }\n}");
+        let e = property_tolerance(&split, "sky130_fd_pr__nfet_01v8", "w").unwrap_err();
+        assert!(e.contains("disagree: 0.01 and 0.015 (line 15)"), "{e}");
+        assert!(property_tolerance("", "sky130_fd_pr__nfet_01v8", "w").is_err());
+    }
+
+    #[test]
+    fn the_kits_setup_gives_every_model_we_draw_a_tolerance() {
+        for device in [crate::tech::Device::Nfet, crate::tech::Device::NfetLvt, crate::tech::Device::PfetHvt] {
+            for property in ["w", "l"] {
+                let t = kit_property_tolerance(&device.model(), property).unwrap();
+                assert!(t > 0.0 && t < 0.1, "{} {property}: {t}", device.model());
+            }
+        }
     }
 
     #[test]

@@ -94,6 +94,8 @@ pub struct PreparedCell {
     pub view: CellView,
     pub gds: PathBuf,
     pub lef: PathBuf,
+    /// Devices only, for LVS (Magic `ext2spice lvs`).
+    pub lvs_spice: PathBuf,
     /// Devices plus parasitic capacitance (Magic `ext2spice cthresh 0`).
     pub pex_spice: PathBuf,
     /// What charz simulates: `pex_spice`, or with complement inputs a copy whose subckt has
@@ -274,6 +276,7 @@ pub fn prepare(view: CellView, build_root: &Path) -> Result<PreparedCell> {
         lef,
         supplies,
         charz_netlist: ext.pex_spice.clone(),
+        lvs_spice: ext.lvs_spice,
         pex_spice: ext.pex_spice,
         complement_netlist: None,
         width_um,

@@ -642,6 +642,7 @@ fn one(dir: &Path, args: &DatasheetArgs) -> Result<()> {
             super::cell::lef_size(&std::fs::read_to_string(&lef)?).context("no SIZE in LEF")?;
         let cell = PreparedCell {
             gds: out.join(format!("{}.gds", view.short)),
+            lvs_spice: PathBuf::new(),
             pex_spice: PathBuf::new(),
             charz_netlist: PathBuf::new(),
             complement_netlist: None,

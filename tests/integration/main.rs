@@ -33,6 +33,7 @@ mod route_shared_tail;
 mod signoff_abut;
 mod signoff_drc;
 mod signoff_lvs;
+mod signoff_lvs_cells;
 mod signoff_xor;
 mod spice_models;
 mod views_cold;

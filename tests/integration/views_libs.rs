@@ -19,7 +19,7 @@ use gatelabs::tool;
 use gatelabs::views::cell::PreparedCell;
 use gatelabs::views::datasheet_corners;
 use gatelabs::views::library::{
-    characterize_cells, prepare_cells, production_options, write_outputs,
+    characterize_cells, production_options, write_outputs,
 };
 use gatelabs::views::cell_libs;
 use gatelabs::views::passgate;
@@ -45,17 +45,16 @@ struct Fixture {
     cells: Vec<PreparedCell>,
 }
 
-/// Every cell, built, extracted and characterized at tt and ss (7x7).
+/// Every cell, built and extracted (views_support::prepared) and characterized at tt and ss (7x7).
 fn fixture() -> &'static Fixture {
     static F: OnceLock<Fixture> = OnceLock::new();
     F.get_or_init(|| {
-        let build = tmp("views_libs_regen/build");
+        let prepared = views_support::prepared();
+        let build = prepared.build.clone();
         let out = tmp("views_libs_regen/lib");
-        let _ = std::fs::remove_dir_all(tmp("views_libs_regen"));
+        let _ = std::fs::remove_dir_all(&out);
         let start = Instant::now();
-        let dirs = covered_cells();
-        assert!(!dirs.is_empty(), "no cell covered");
-        let cells = prepare_cells(&dirs, &build, false).unwrap();
+        let cells = prepared.cells.clone();
         let corners = datasheet_corners();
         let done =
             characterize_cells(&cells, &corners, &production_options(&build, false)).unwrap();

@@ -2,7 +2,9 @@
 //! a cell and must hold its committed `.sym` and `.lef`; one that lacks either fails every
 //! views test instead of dropping out.
 use crate::ci_scope::narrowed_from_env;
+use gatelabs::views::cell::PreparedCell;
 use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -24,6 +26,29 @@ pub fn library_cells() -> Vec<PathBuf> {
     assert!(missing.is_empty(), "cell folders without their committed views: {}", missing.join(", "));
     assert!(!dirs.is_empty(), "no cell folder under cells/");
     dirs
+}
+
+/// The covered cells built and extracted once per test binary, under `build`
+/// (`<build>/cells/<cell>/`, `<build>/views/<cell>/extract/`).
+pub struct Prepared {
+    pub build: PathBuf,
+    pub cells: Vec<PreparedCell>,
+}
+
+/// Every covered cell built and extracted, once per test binary: views_libs characterizes this
+/// extraction and signoff_lvs_cells runs each cell's sign-off LVS on it.
+pub fn prepared() -> &'static Prepared {
+    static P: OnceLock<Prepared> = OnceLock::new();
+    P.get_or_init(|| {
+        let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("views_prepared");
+        let _ = std::fs::remove_dir_all(&build);
+        let dirs = covered_cells();
+        assert!(!dirs.is_empty(), "no cell covered");
+        let cells = gatelabs::views::library::prepare_cells(&dirs, &build, false)
+            .unwrap_or_else(|e| panic!("building and extracting the cells: {e:#}"));
+        assert_eq!(cells.len(), dirs.len(), "a cell was dropped while preparing");
+        Prepared { build, cells }
+    })
 }
 
 /// The views a cell folder must hold, by extension.
