@@ -62,6 +62,43 @@ abutment: PASS
 sign-off: all 5 cells pass, abutment included
 ```
 
+## LVS against each CDL, and at netgen's tolerance
+
+The specification asks that netgen LVS match a schematic not derived from the layout
+(specification, section 10.3): each cell's `cells/<cell>/<cell>.cdl`, written as a netlist, never
+extracted. CI runs it for all sixteen cells (`tests/integration/signoff_lvs_cells.rs`) with the
+kit's own netgen setup (`sky130A_setup.tcl`), on the Magic extraction that the Liberty tests
+make of every cell anyway (`views_support::prepared`, shared with views_libs), so the strict
+sign-off LVS costs no extraction of its own.
+
+In the same module, LVS alone must catch a device one step off its schematic. For each cell and
+each transistor model it draws (nfet_01v8, nfet_01v8_lvt in cplsum_1, pfet_01v8_hvt), the first
+device of the CDL that netgen does not merge with a parallel twin (a finger of a pair would move
+the merged total by half the change) gets, in a copy of the CDL written under build/, its W, and
+in another copy its L, times 1 + 1.5 t (past) and 1 + 0.5 t (inside), t being the tolerance the
+kit's setup file gives that property of that model, read from the file
+(`signoff::lvs::kit_property_tolerance`; 0.01 for all three models today, so x1.015 and x1.005).
+netgen measures a difference against the two values' mean: x1.015 is 1.49 % off, x1.005 0.50 %.
+Past the tolerance the copy must fail LVS with one property mismatch naming that device and
+property, the device and net counts equal; inside it, the copy must match. The layout is the cell
+as built from its sources, the same GDS whose DRC in both decks grade_cases runs (each lab's
+reference case); the module itself runs no DRC.
+
+The devices changed, one per model: cplsum_1 MNI (lvt) and MPI, fa16_1 MNA and MPB, fa28_1 MNS
+and MPS, fa28_2 MN1 and MP1, ha_1 MNA and MPB, isohi_1 MN1 and MP1, isolo_1 MNI and MPI, lsdn_1
+MN1 and MP1, lsiso_1 MNI and MPI, lsup_1 MNI and MPI, lsup_2 MNI and MPI, mux2i_1 MNS and MPS,
+tg_1 MN and MP, tgmaj_1 MNA and MPA, xnx2_1 MNIA and MPIA, xnx8_1 MNA and MPB: 128 copies.
+
+Run `cargo test --release --test integration signoff_lvs_cells:: -- --test-threads 2` pinned to
+two cores (`taskset -c 2,3`) at commit b62c105 on 2026-12-17: every cell `Circuits match
+uniquely.`; all 64 copies past the tolerance failed naming the device and property, for example
+`device MN1 (sky130_fd_pr__nfet_01v8): L is 0.15 in the layout, 0.15225 in the reference`
+(fa28_2), and all 64 inside it matched. One thing beside the property: tgmaj_1's graph cannot
+tell A from CIN and H from HN but by their names (two transmission gates, COUT = H ? CIN : A), so
+when MNA's W or L breaks that tie netgen pairs those pins the other way round and also reports
+`Top level cell failed pin matching.`; the copy fails LVS, naming MNA and the property, as the
+others do (MPA's copies pair the pins by name).
+
 ## Abutment
 
 `gatelabs signoff` ends with the abutment check of all the cells it was given

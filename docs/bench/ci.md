@@ -113,6 +113,12 @@ A pass-transistor cell adds views_cold's 4.3 s as well. The full adder's largest
 characterization: 1788 transients at each corner for fa28_1 (6 arcs, 18 sensitizing states,
 7 x 7 points, both edges), some 0.14 s each.
 
+## Added since ci6
+
+| change | what CI runs | cost on two cores | run |
+|---|---|---|---|
+| sign-off LVS of every cell, and W and L just past and inside netgen's tolerance (issue 34; docs/signoff.md) | 16 netgen runs against each cell's CDL and 128 against copies of it, on the extraction views_libs already made (now `views_support::prepared`, shared): no extraction added | 1.9 s of wall time for both tests together (each prints its own: 1.9 s and 1.8 s, side by side); the module 10.2 s wall, 19.1 CPU s, of which the shared extraction of the 16 cells 14.2 s | `/usr/bin/time taskset -c 2,3 cargo test --release --test integration signoff_lvs_cells:: -- --test-threads 2` at b62c105, 2026-12-17 23:01 UTC |
+
 ## Targets (issue 24 item 5), measured in ci6 at 59a51df
 
 | target | measured | |
