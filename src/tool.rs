@@ -26,14 +26,23 @@ pub enum ToolError {
     CannotRun { program: String, dir: PathBuf, command: String, reason: String },
     #[error("infrastructure error, not a verdict: {program} was still running at the hang guard ({guard:?}) and was killed; folder {dir}, command `{command}`")]
     Hung { program: String, dir: PathBuf, command: String, guard: Duration },
+    /// The tool ran, but its report is missing, cut short or garbled: a zero read from half a
+    /// report would be a false pass, so there is no verdict.
+    #[error("infrastructure error, not a verdict: the {program} report {file} cannot be read whole: {what}")]
+    UnreadableReport { program: String, file: PathBuf, what: String },
 }
 
 impl ToolError {
-    /// The tool that could not be run.
+    /// The tool that could not be run, or whose report could not be read.
     pub fn program(&self) -> &str {
         match self {
-            ToolError::CannotRun { program, .. } | ToolError::Hung { program, .. } => program,
+            ToolError::CannotRun { program, .. } | ToolError::Hung { program, .. } | ToolError::UnreadableReport { program, .. } => program,
         }
+    }
+
+    /// `program`'s report `file` cannot be read whole: `what` is missing or wrong in it.
+    pub fn unreadable(program: &str, file: &Path, what: impl Into<String>) -> ToolError {
+        ToolError::UnreadableReport { program: program.to_string(), file: file.to_path_buf(), what: what.into() }
     }
 }
 

@@ -202,8 +202,9 @@ impl Started<'_> {
 /// KLayout deck once over the placements of every submission, merged side by side in
 /// `batch_dir`, with Magic on each placement beside it ([`crate::signoff::both_decks`]: the
 /// KLayout deck's run costs about as much for loading its rules as for a small cell); then
-/// the rest side by side. A merged run that fails for any reason but a tool that cannot be run leaves
-/// each submission's DRC checks to run their decks alone, so one layout cannot fail another's.
+/// the rest side by side. A merged run that fails for any reason but a tool that cannot be run
+/// (an unreadable merged report among them) leaves each submission's DRC checks to run their
+/// decks alone, so one layout cannot fail another's.
 /// The grades keep the order of `jobs`; an infrastructure error gives none.
 /// `done` is called with each grade as it is finished.
 pub fn grade_batch(jobs: &[(&Grader, PathBuf)], batch_dir: &Path, done: &(dyn Fn(&Grade) + Sync)) -> Result<Vec<Grade>, ToolError> {
@@ -242,9 +243,13 @@ fn drc_together(started: &mut [Started], dir: &Path) -> Result<(), ToolError> {
     }
     let jobs: Vec<DrcJob> = layouts.iter().map(|(_, gds, top, out_dir)| DrcJob { gds, top, out_dir }).collect();
     // A merge or a merged KLayout run that failed for any reason but a tool that could not be
-    // run leaves each submission to run the deck alone; Magic's runs are each submission's own
-    // already, errors included.
-    let fallback = |e: SignoffError| e.infrastructure().cloned().map_or(Ok(None), Err);
+    // run leaves each submission to run the deck alone: an unreadable merged report too (no
+    // submission's verdict is read from it), while a submission's own unreadable report stops
+    // the grading. Magic's runs are each submission's own already, errors included.
+    let fallback = |e: SignoffError| match e.infrastructure() {
+        None | Some(ToolError::UnreadableReport { .. }) => Ok(None),
+        Some(stop) => Err(stop.clone()),
+    };
     let (magic, klayout) = match both_decks(&jobs, dir) {
         Ok((magic, klayout)) => (Some(magic), klayout.map(Some).or_else(fallback)?),
         Err(e) => (None, fallback(e)?),

@@ -54,6 +54,11 @@ impl SignoffError {
         }
     }
 
+    /// `tool`'s report `file` cannot be read whole (`what` says why): an infrastructure error.
+    pub fn unreadable(tool: &str, file: &std::path::Path, what: impl Into<String>) -> SignoffError {
+        SignoffError::Infrastructure(crate::tool::ToolError::unreadable(tool, file, what))
+    }
+
     pub(crate) fn tool(tool: &str, detail: impl Into<String>) -> SignoffError {
         SignoffError::Tool {
             tool: tool.to_string(),
