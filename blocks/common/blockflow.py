@@ -17,9 +17,9 @@ import signal
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ET
 
 from compare_reports import compare
+from reports import UnreadableReport, read_lyrdb, read_magic_drc, read_netgen
 
 COMMON = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(COMMON))
@@ -85,11 +85,12 @@ def run(stage, cmd, logfile, cwd=None, env=None):
 
 
 def exit_status(main):
-    """A flow's exit status from its main(): 0 PASS, 1 FAIL; a tool stopped by the hang guard ends
-    the run with `RESULT: ERROR` and status 3, neither PASS nor FAIL."""
+    """A flow's exit status from its main(): 0 PASS, 1 FAIL; a tool stopped by the hang guard, or
+    a sign-off report that cannot be read whole (reports.py), ends the run with `RESULT: ERROR` and
+    status 3, neither PASS nor FAIL."""
     try:
         return main()
-    except InfrastructureError as e:
+    except (InfrastructureError, UnreadableReport) as e:
         log(f"RESULT: ERROR (infrastructure, no verdict: {e})")
         return 3
 
@@ -358,9 +359,14 @@ drc catchup
 set n [drc list count total]
 set fo [open {so}/magic_drc.txt w]
 puts $fo "total $n"
+set m 0
 foreach {{why boxes}} [drc listall why] {{
   puts $fo "[llength $boxes]\\t$why"
+  incr m [llength $boxes]
 }}
+# read whole or not at all (reports.read_magic_drc): the markers listed, then an end line
+puts $fo "markers $m"
+puts $fo "end"
 close $fo
 # where: each marker x0 y0 x1 y1 in um (listall lists only markers inside the box: a margin around the cell)
 set um [cif scale out]
@@ -401,17 +407,15 @@ puts "MAGIC_EXT_MS [expr {{[::tcl::clock::milliseconds] - $t1}}]"
         m = re.search(k + r" (\d+)", txt)
         if m:
             log(f"    {lab}: {int(m.group(1)) / 1000:.1f} s")
-    count, cats = None, []
-    if os.path.isfile(f"{so}/magic_drc.txt"):
-        lines = open(f"{so}/magic_drc.txt").read().splitlines()
-        count = int(lines[0].split()[1])
-        cats = lines[1:]
+    count, rules = read_magic_drc(f"{so}/magic_drc.txt")
+    cats = [f"{n}\t{why}" for n, why in rules]
     return count, cats, os.path.isfile(f"{so}/{design}.ext.spice")
 
 
 def klayout_drc(work, design, gds, nproc):
-    """The kit deck on gds with nproc threads: (item count, {category: count}); (None, {}) when
-    KLayout wrote no report or logged an error."""
+    """The kit deck on gds with nproc threads: (item count, {category: count}), read whole
+    (reports.read_lyrdb); a report KLayout did not write whole, or a run that logged an ERROR,
+    raises UnreadableReport."""
     rpt = f"{work}/signoff/klayout_drc.lyrdb"
     if os.path.exists(rpt):
         os.remove(rpt)
@@ -420,14 +424,10 @@ def klayout_drc(work, design, gds, nproc):
          "-rd", f"report={rpt}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={nproc}"],
         f"{work}/logs/klayout_drc.log")
     logged = open(f"{work}/logs/klayout_drc.log", errors="replace").read()
-    if not os.path.isfile(rpt) or re.search(r"^ERROR", logged, re.M):
-        return None, {}
-    items = ET.parse(rpt).getroot().findall("./items/item")
-    cats = {}
-    for it in items:
-        c = it.findtext("category").strip("'")
-        cats[c] = cats.get(c, 0) + 1
-    return len(items), cats
+    error = re.search(r"^ERROR.*$", logged, re.M)
+    if error:
+        raise UnreadableReport("klayout", rpt, f"the run logged {error.group(0)!r} (logs/klayout_drc.log)")
+    return read_lyrdb(rpt)
 
 
 def cdl_to_spice(cdl, out):
@@ -459,8 +459,8 @@ def cdl_to_spice(cdl, out):
 
 def netgen_lvs(work, design, cdls):
     """LVS of the extracted block against OpenROAD's powered netlist; kit cells from the kit
-    SPICE, ours from {name: cdl}. Returns (unique match, summary line); None for the match when
-    netgen wrote no verdict."""
+    SPICE, ours from {name: cdl}. Returns (unique match, summary line), from a report read whole
+    (reports.read_netgen; one that is not raises UnreadableReport)."""
     so = f"{work}/signoff"
     ours = []
     for name, cdl in cdls.items():
@@ -476,15 +476,8 @@ lvs "$c1 {design}" "$c2 {design}" {NETGEN_SETUP} {so}/lvs.txt -json
 """
     open(f"{so}/lvs.tcl", "w").write(script)
     run("netgen lvs", ["netgen", "-batch", "source", f"{so}/lvs.tcl"], f"{work}/logs/netgen.log", cwd=so)
-    if not os.path.isfile(f"{so}/lvs.txt"):
-        return None, f"netgen wrote no {so}/lvs.txt (logs/netgen.log)"
+    ok, summary = read_netgen(f"{so}/lvs.txt", design)
     txt = open(f"{so}/lvs.txt", errors="replace").read()
-    final = re.findall(r"^Final result:.*$", txt, re.M)
-    if not final:
-        return None, f"no 'Final result' line in {so}/lvs.txt"
-    ok = final[-1].startswith("Final result: Circuits match uniquely.") \
-        and "Property errors were found" not in txt and "failed pin matching" not in txt
-    summary = final[-1]
     # which circuits failed: the "Circuit 1: X | Circuit 2: X" header before each verdict
     bad, cur = [], None
     for l in txt.splitlines():
@@ -511,11 +504,9 @@ def route_and_sign_off(work, design, cfg, nproc, cdls, pex=False):
     checks = [("orfs", not errs, f"6_final.gds written; {len(errs)} ERROR lines" + (": " + errs[0] if errs else "")),
               orfs_route_drc(work, design)]
     count, cats, ext_ok = magic(work, design, gds, pex)
-    checks.append(drc_check("magic drc(full)", count, "; ".join(cats[:6]),
-                            "Magic wrote no signoff/magic_drc.txt (logs/magic.log)"))
+    checks.append(drc_check("magic drc(full)", count, "; ".join(cats[:6])))
     kcount, kcats = klayout_drc(work, design, gds, nproc)
-    checks.append(drc_check("klayout drc", kcount, ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items())),
-                            "KLayout wrote no report or logged an ERROR (logs/klayout_drc.log)"))
+    checks.append(drc_check("klayout drc", kcount, ", ".join(f"{k}:{v}" for k, v in sorted(kcats.items()))))
     if powered_netlist(work, res) and ext_ok:
         lok, lsum = netgen_lvs(work, design, cdls)
     else:
@@ -524,10 +515,8 @@ def route_and_sign_off(work, design, cfg, nproc, cdls, pex=False):
     return checks, res, True
 
 
-def drc_check(name, count, categories, missing):
-    """A DRC check from an error count; None when the tool gave none (missing says why)."""
-    if count is None:
-        return (name, None, missing)
+def drc_check(name, count, categories):
+    """A DRC check from the error count of a report read whole."""
     return (name, count == 0, f"{count} errors" + (f"; {categories}" if categories else ""))
 
 
