@@ -62,12 +62,16 @@ def cores_available():
 
 
 def run(stage, cmd, logfile, cwd=None, env=None):
-    """Run cmd to its end, output into logfile; record the wall time of the stage. A tool still
-    running after HANG_GUARD_S is stopped with all its children and raises InfrastructureError."""
+    """Run cmd to its end, output into logfile; record the wall time of the stage. A tool that
+    cannot be started, or is still running after HANG_GUARD_S (then stopped with all its children),
+    raises InfrastructureError."""
     t0 = time.time()
     with open(logfile, "w") as f:
         # its own process group, so that stopping it stops ORFS's make and the tools make starts
-        p = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=env, start_new_session=True)
+        try:
+            p = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=env, start_new_session=True)
+        except OSError as e:
+            raise InfrastructureError(f"cannot run {cmd[0]} ({stage}): {e}")
         try:
             p.wait(timeout=HANG_GUARD_S)
         except subprocess.TimeoutExpired:

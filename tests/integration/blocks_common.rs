@@ -283,3 +283,20 @@ fn an_unreadable_report_ends_a_flow_as_an_infrastructure_error_not_a_verdict() {
     assert!(out.contains(&said), "{out}");
     assert!(!out.contains("PASS") && !out.contains("FAIL"), "{out}");
 }
+
+#[test]
+fn a_tool_missing_from_path_ends_a_flow_as_an_infrastructure_error_not_a_verdict() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("blocks_common_no_tool");
+    std::fs::create_dir_all(&dir).unwrap();
+    let flow = format!(
+        "import sys\nsys.dont_write_bytecode = True\nsys.path.insert(0, {common:?})\nimport blockflow\n\
+         def main():\n    blockflow.run('netgen lvs', ['gatelabs-no-such-netgen', '-batch'], {log:?})\n    return 0\n\
+         sys.exit(blockflow.exit_status(main))\n",
+        common = root().join("blocks/common").display().to_string(),
+        log = dir.join("netgen.log").display().to_string(),
+    );
+    let (code, out) = python(&["-c".as_ref(), flow.as_ref()]);
+    assert_eq!(code, 3, "a tool that cannot be started must end the flow with status 3:\n{out}");
+    assert!(out.contains("RESULT: ERROR (infrastructure, no verdict: cannot run gatelabs-no-such-netgen (netgen lvs)"), "{out}");
+    assert!(!out.contains("PASS") && !out.contains("FAIL"), "{out}");
+}
