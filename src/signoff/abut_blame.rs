@@ -105,7 +105,7 @@ fn key(marker: &Rect, instances: &[Instance], ours: &BTreeSet<String>) -> Key {
 pub fn magic(report: &DrcReport, instances: &[Instance], ours: &BTreeSet<String>) -> Result<Blame> {
     let log = read(&report.report_file)?;
     let mut blame = Blame::default();
-    for (rule, _, marker) in magic_drc::markers(&log)? {
+    for (rule, _, marker) in magic_drc::read_report(&log, &report.report_file)? {
         blame.add(key(&marker, instances, ours), &rule);
     }
     Ok(blame)

@@ -113,6 +113,25 @@ pub(crate) fn run_magic(
     vars: &[(&str, &str)],
     dir: &Path,
 ) -> Result<ToolRun> {
+    let (run, _) = run_magic_logged(name, vars, dir)?;
+    if !records(&run.stdout).any(|r| r.first() == Some(&"done")) {
+        return Err(SignoffError::tool(
+            "magic",
+            format!("{name} did not finish; output ends:\n{}", tail(&run.text())),
+        ));
+    }
+    Ok(run)
+}
+
+/// Runs `scripts/signoff/<name>` in Magic as [`run_magic`] does and returns the run with its
+/// log `<dir>/<name>.log` (stdout first, so its line numbers are the log's), leaving the
+/// caller to judge whether the script finished: a script whose output is its report reads
+/// it whole itself.
+pub(crate) fn run_magic_logged(
+    name: &str,
+    vars: &[(&str, &str)],
+    dir: &Path,
+) -> Result<(ToolRun, PathBuf)> {
     let mut driver = String::new();
     for (key, value) in vars {
         driver.push_str(&format!("set ::{key} {{{value}}}\n"));
@@ -131,13 +150,7 @@ pub(crate) fn run_magic(
     let run = run("magic", &args, dir)?;
     let log = dir.join(format!("{name}.log"));
     std::fs::write(&log, run.text()).map_err(|e| SignoffError::io(&log, e))?;
-    if !records(&run.stdout).any(|r| r.first() == Some(&"done")) {
-        return Err(SignoffError::tool(
-            "magic",
-            format!("{name} did not finish; output ends:\n{}", tail(&run.text())),
-        ));
-    }
-    Ok(run)
+    Ok((run, log))
 }
 
 /// The `SIGNOFF|a|b|...` records a Magic script printed, split into fields after the tag.
