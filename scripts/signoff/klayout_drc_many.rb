@@ -5,7 +5,9 @@
 #   merge_layouts.py, top cell $top_cell) and $windows a file of lines "<left um> <right um>
 #   <shift um> <top cell> <report path>", one a cell: the deck runs once on the merged layout
 #   and its report is split into one report per cell, each marker that lies in the cell's x
-#   window moved by its shift back into the cell's own coordinates.
+#   window moved by its shift back into the cell's own coordinates. The merged run's own report
+#   stays beside the merged layout ("<merged>.lyrdb"): the caller (src/signoff/klayout_drc.rs)
+#   reads it whole as well as the split ones, and checks that they hold its items rule by rule.
 # Each run evaluates the deck with $input, $top_cell and $report set, as `klayout -b -r <deck>
 # -rd input=...` would; the other -rd values (feol, beol, offgrid, thr) reach the deck unchanged.
 def run_deck(deck_text, input, top, report)

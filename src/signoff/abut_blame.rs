@@ -114,11 +114,10 @@ pub fn magic(report: &DrcReport, instances: &[Instance], ours: &BTreeSet<String>
 /// The kit deck's markers from its report, laid. A hierarchical run reports an error lying
 /// inside one subcell in that subcell: it is that cell's when the cell is one of ours.
 pub fn klayout(report: &DrcReport, top: &str, instances: &[Instance], ours: &BTreeSet<String>) -> Result<Blame> {
-    let xml = read(&report.report_file)?;
     let mut blame = Blame::default();
-    for item in klayout_drc::items(&xml) {
+    for item in klayout_drc::read_lyrdb(&report.report_file)?.items {
         let key = match (&item.marker, item.cell == top) {
-            (Some(marker), true) => key(marker, instances, ours),
+            (marker, true) => key(marker, instances, ours),
             _ if ours.contains(&item.cell) => Key::Cell(item.cell.clone()),
             _ => Key::Other,
         };
