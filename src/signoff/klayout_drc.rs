@@ -708,52 +708,54 @@ mod tests {
         assert_says(&refused(through(REPORT, "<val")), &["<item>, <items>, <report-database> not closed after <image/>, in the middle of a tag"]);
     }
 
+    /// Each `(text, replacement, parts)`: the report with its first `text` replaced is refused,
+    /// saying every one of `parts`.
+    fn refused_when_edited(cases: &[(&str, &str, &[&str])]) {
+        for (text, replacement, parts) in cases {
+            assert!(REPORT.contains(text), "the report holds no `{text}`");
+            assert_says(&refused(&REPORT.replacen(text, replacement, 1)), parts);
+        }
+    }
+
     #[test]
     fn one_garbled_line_is_refused() {
-        let misspelled = REPORT.replacen("<category>'m1.1'</category>", "<categroy>'m1.1'</category>", 1);
-        assert_says(&refused(&misspelled), &["not well-formed XML", "categroy"]);
-        let renamed = REPORT.replacen("<category>'m1.1'</category>", "<categroy>'m1.1'</categroy>", 1);
-        assert_says(&refused(&renamed), &["<item> (line", "holds an unknown <categroy>"]);
-        let declared_badly = REPORT.replacen("<name>m1.1</name>", "<nam>m1.1</nam>", 1);
-        assert_says(&refused(&declared_badly), &["holds an unknown <nam>"]);
-        let no_numbers = REPORT.replacen("edge-pair: (0.2,0.5;0.2,1.5)|(0.3,1.5;0.3,0.5)", "edge-pair: ", 1);
-        assert_says(&refused(&no_numbers), &["item 1's value 1 'edge-pair:' has no coordinates"]);
-        let letters = REPORT.replacen("(-0.1,0;-0.1,1;1,1;1,0)", "(-0.1,0;-0.1,x;1,1;1,0)", 1);
-        assert_says(&refused(&letters), &["item 2's value 1", "'-0.1,x' where a point `x,y` belongs"]);
-        let half_pair = REPORT.replacen("|(0.3,1.5;0.3,0.5)", "", 1);
-        assert_says(&refused(&half_pair), &["item 1's value 1", "1 point lists, not 2"]);
-        let unknown_kind = REPORT.replacen("polygon: ", "blob: ", 1);
-        assert_says(&refused(&unknown_kind), &["item 2's value 1", "no known kind ('blob')"]);
-        let stray = REPORT.replacen("  <item>\n", "  m1.1 x3\n  <item>\n", 1);
-        assert_says(&refused(&stray), &["<items> (line", "stray text 'm1.1 x3'"]);
+        let pair = "edge-pair: (0.2,0.5;0.2,1.5)|(0.3,1.5;0.3,0.5)";
+        refused_when_edited(&[
+            ("<category>'m1.1'</category>", "<categroy>'m1.1'</category>", &["not well-formed XML", "categroy"]),
+            ("<category>'m1.1'</category>", "<categroy>'m1.1'</categroy>", &["<item> (line", "holds an unknown <categroy>"]),
+            ("<name>m1.1</name>", "<nam>m1.1</nam>", &["holds an unknown <nam>"]),
+            (pair, "edge-pair: ", &["item 1's value 1 'edge-pair:' has no coordinates"]),
+            ("(-0.1,0;-0.1,1;1,1;1,0)", "(-0.1,0;-0.1,x;1,1;1,0)", &["item 2's value 1", "'-0.1,x' where a point `x,y` belongs"]),
+            ("|(0.3,1.5;0.3,0.5)", "", &["item 1's value 1", "1 point lists, not 2"]),
+            ("polygon: ", "blob: ", &["item 2's value 1", "no known kind ('blob')"]),
+            ("  <item>\n", "  m1.1 x3\n  <item>\n", &["<items> (line", "stray text 'm1.1 x3'"]),
+        ]);
         let root = REPORT.replace("report-database>", "report-data>");
         assert_says(&refused(&root), &["its root is <report-data>, not <report-database>"]);
     }
 
     #[test]
     fn an_undeclared_category_is_refused() {
-        let undeclared = REPORT.replacen("<category>'m1.1'</category>", "<category>'m9.9'</category>", 1);
-        assert_says(&refused(&undeclared), &["item 1's category 'm9.9' is not declared"]);
-        let without = REPORT.replacen("<categories>\n  <category>\n   <name>m1.1</name>", "<categories>\n  <category>\n   <name>m1.2</name>", 1);
-        assert_says(&refused(&without), &["item 1's category 'm1.1' is not declared"]);
-        let no_section = {
-            let start = REPORT.find(" <categories>").unwrap();
-            let end = REPORT.rfind(" </categories>\n").unwrap() + " </categories>\n".len();
-            format!("{}{}", &REPORT[..start], &REPORT[end..])
-        };
+        let declared = "<categories>\n  <category>\n   <name>m1.1</name>";
+        refused_when_edited(&[
+            ("<category>'m1.1'</category>", "<category>'m9.9'</category>", &["item 1's category 'm9.9' is not declared"]),
+            (declared, &declared.replace("m1.1", "m1.2"), &["item 1's category 'm1.1' is not declared"]),
+            ("   <category>'m1.1'</category>\n", "", &["item 1 has no <category>"]),
+        ]);
+        let start = REPORT.find(" <categories>").unwrap();
+        let end = REPORT.rfind(" </categories>\n").unwrap() + " </categories>\n".len();
+        let no_section = format!("{}{}", &REPORT[..start], &REPORT[end..]);
         assert_says(&refused(&no_section), &["<report-database> has no <categories>"]);
-        let no_category = REPORT.replacen("   <category>'m1.1'</category>\n", "", 1);
-        assert_says(&refused(&no_category), &["item 1 has no <category>"]);
     }
 
     #[test]
     fn an_item_without_a_value_with_geometry_is_refused() {
-        let empty = REPORT.replacen("    <value>polygon: (-0.1,0;-0.1,1;1,1;1,0)</value>\n", "", 1);
-        assert_says(&refused(&empty), &["item 2 (category 'm1.1') has no value with geometry"]);
-        let no_values = REPORT.replacen("   <values>\n    <value>polygon: (-0.1,0;-0.1,1;1,1;1,0)</value>\n   </values>\n", "", 1);
-        assert_says(&refused(&no_values), &["item 2 (category 'm1.1') has no <values>"]);
-        let only_a_number = REPORT.replacen("polygon: (-0.1,0;-0.1,1;1,1;1,0)", "float: 0.12", 1);
-        assert_says(&refused(&only_a_number), &["item 2 (category 'm1.1') has no value with geometry"]);
+        let value = "    <value>polygon: (-0.1,0;-0.1,1;1,1;1,0)</value>\n";
+        refused_when_edited(&[
+            (value, "", &["item 2 (category 'm1.1') has no value with geometry"]),
+            (&format!("   <values>\n{value}   </values>\n"), "", &["item 2 (category 'm1.1') has no <values>"]),
+            ("polygon: (-0.1,0;-0.1,1;1,1;1,0)", "float: 0.12", &["item 2 (category 'm1.1') has no value with geometry"]),
+        ]);
         // A value without geometry beside one with it is read; the marker is the shape's.
         let beside = REPORT.replacen("    <value>polygon:", "    <value>float: 0.12</value>\n    <value>text: 'note'</value>\n    <value>polygon:", 1);
         assert_eq!(parse_lyrdb(&beside, file()).unwrap()[0].first[1], Rect::new(-0.1, 0.0, 1.0, 1.0));
@@ -761,10 +763,10 @@ mod tests {
 
     #[test]
     fn items_and_markers_are_counted_twice() {
-        let hidden = REPORT.replacen("  <item>\n", "  <!-- <item> -->\n  <item>\n", 1);
-        assert_says(&refused(&hidden), &["3 items but 2 markers read"]);
-        let twice = REPORT.replacen("<category>\n   <name>li.3</name>", "<category>\n   <name>m1.1</name>", 1);
-        assert_says(&refused(&twice), &["category 'm1.1' is declared twice"]);
+        refused_when_edited(&[
+            ("  <item>\n", "  <!-- <item> -->\n  <item>\n", &["3 items but 2 markers read"]),
+            ("<category>\n   <name>li.3</name>", "<category>\n   <name>m1.1</name>", &["category 'm1.1' is declared twice"]),
+        ]);
     }
 
     #[test]

@@ -5,6 +5,7 @@
 //! and the grader either reruns the deck on each submission alone (a merged report it cannot
 //! read) or stops with no grade (a submission's own report). Without klayout on PATH grading
 //! stops likewise. `cargo test --release --test integration reports_klayout::`.
+use crate::grade_bad_input::on_path;
 use crate::grade_support as support;
 
 use gatelabs::build::CellSources;
@@ -19,15 +20,6 @@ fn scratch(name: &str) -> PathBuf {
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
     dir
-}
-
-/// The file `program` resolves to on this process's PATH.
-fn on_path(program: &str) -> PathBuf {
-    let path = std::env::var_os("PATH").expect("PATH is set");
-    std::env::split_paths(&path)
-        .map(|dir| dir.join(program))
-        .find(|p| p.is_file())
-        .unwrap_or_else(|| panic!("{program} is not on PATH"))
 }
 
 /// Which reports the shim cuts after the real KLayout has finished.
