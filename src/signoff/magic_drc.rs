@@ -15,12 +15,13 @@
 //!
 //! Anything else, Magic's output being empty included, is an unreadable report: an
 //! infrastructure error naming the log and what is missing or wrong (and the line of a
-//! garbled record), never a count of zero. Magic's own count is read but not compared with
-//! the markers: it counts the tiles of Magic's error plane (the union of the boxes cut into
-//! maximal horizontal strips), not the boxes `drc listall why` lists. On tg_1 with a met1
-//! sliver between taps the 4 boxes overlap into 2 tiles, in its abutment array 400 into 200,
-//! and on the kit inv_1 without taps 5 boxes give 3; on each of 40 runs tried the count
-//! equalled that strip count, and the number of boxes only when both were 0.
+//! garbled record), never a count of zero. Magic's own count must be zero exactly when the
+//! markers are, and is not compared with them otherwise: it counts the tiles of Magic's error
+//! plane (the union of the boxes cut into maximal horizontal strips), not the boxes `drc
+//! listall why` lists. On tg_1 with a met1 sliver between taps the 4 boxes overlap into 2
+//! tiles, in its abutment array 400 into 200, and on the kit inv_1 without taps 5 boxes give 3;
+//! on each of 40 runs tried the count equalled that strip count, and the number of boxes only
+//! when both were 0.
 use super::drc::{group, Deck, DrcReport};
 use super::runner::{gds_with_cell, output_dir, run_magic_logged, stages};
 use super::{Rect, Result, SignoffError};
@@ -101,11 +102,12 @@ pub fn read_report(text: &str, log: &Path) -> Result<Vec<Marker>> {
         return Err(unreadable("no end record SIGNOFF|done: the report is cut short".into()));
     }
     let listed = listed.ok_or_else(|| unreadable("no marker count record SIGNOFF|markers".into()))?;
-    if magic_count.is_none() {
-        return Err(unreadable("no record of Magic's own count SIGNOFF|count".into()));
-    }
+    let magic_count = magic_count.ok_or_else(|| unreadable("no record of Magic's own count SIGNOFF|count".into()))?;
     if found.len() != listed {
         return Err(unreadable(format!("{} box records read, but the script printed {listed}", found.len())));
+    }
+    if (magic_count == 0) != found.is_empty() {
+        return Err(unreadable(format!("Magic counted {magic_count} errors, but {} box records were read", found.len())));
     }
     Ok(found)
 }
@@ -169,6 +171,12 @@ mod tests {
         assert!(markers.iter().all(|(rule, why, _)| rule == "met1.2" && why == "Metal1 spacing < 0.14um (met1.2)"));
         let last = &markers[3].2;
         assert_eq!((last.x1, last.y1, last.x2, last.y2), (1.06, 0.31, 1.66, 0.38));
+    }
+
+    #[test]
+    fn magics_count_and_the_markers_are_zero_together() {
+        assert_unreadable(&dirty().replace("SIGNOFF|count|2", "SIGNOFF|count|0"), "Magic counted 0 errors, but 4 box records were read");
+        assert_unreadable(&clean().replace("SIGNOFF|count|0", "SIGNOFF|count|3"), "Magic counted 3 errors, but 0 box records were read");
     }
 
     #[test]
