@@ -99,6 +99,40 @@ when MNA's W or L breaks that tie netgen pairs those pins the other way round an
 `Top level cell failed pin matching.`; the copy fails LVS, naming MNA and the property, as the
 others do (MPA's copies pair the pins by name).
 
+## Reports read whole
+
+A zero read from half a report would pass a layout, so every DRC and LVS report is read to its end
+and its parts checked against each other before a verdict is taken from it, in sign-off
+(`gatelabs signoff`), the grader and the block flows alike. A report that is missing, cut short or
+garbled is an infrastructure error naming the file and what is wrong
+(`ToolError::UnreadableReport`): no verdict, no score, a non-zero exit (`gatelabs grade` stops with
+no grade; a block flow ends with `RESULT: ERROR` and status 3). What each reader requires:
+
+- **Magic** (`signoff::magic_drc::read_report`; the blocks' `reports.read_magic_drc`): our script
+  writes its marker count and an end line last; the markers read must equal that count, every
+  record must be one the script writes, whole, and Magic's own count must be zero exactly when the
+  markers are. Magic's count is not the number of markers otherwise: it counts the strips of its
+  error plane (tg_1 with a met1 sliver: 4 boxes, a count of 2; the damaged chains block: 36 and 10).
+- **The kit's KLayout deck** (`signoff::klayout_drc::read_lyrdb`; `reports.read_lyrdb`): the lyrdb
+  parsed as XML through its closing tags, every item's category declared, every item a marker, so
+  the items counted are the markers read. The grader's and sign-off's merged run reads the merged
+  report so too and checks that the per-layout reports split from it hold its items rule by rule;
+  a merged report that cannot be read leaves each submission to run the deck alone (its verdict then
+  stands), while a submission's own unreadable report stops the grading.
+- **netgen** (`signoff::lvs`; `reports.read_netgen`): a verdict only from a report with its `Final
+  result:` line and the cell's `Subcircuit pins:` table, every row of the pin tables and mismatch
+  listings and every property line parsed, and, beside a match, property mismatches only with
+  netgen's `Property errors were found.` line.
+
+The tests remove each report, cut it right after its header, cut it at half and garble one line,
+and each must end in that error: on report texts (unit tests of each reader, and
+`tests/integration/blocks_common.rs` on the committed reports of `tests/cases/block_reports/`),
+and end to end, with a shim of the tool ahead of PATH that runs the real tool and then damages its
+report, through `gatelabs signoff` and `gatelabs grade` (`tests/integration/reports_magic.rs`,
+`reports_klayout.rs`, `reports_netgen.rs`). A PATH without the tool stops grading naming it (Magic:
+`grade_bad_input.rs`; KLayout and netgen: their `reports_` modules); in the block flows a tool that
+cannot be started is `RESULT: ERROR` too.
+
 ## Abutment
 
 `gatelabs signoff` ends with the abutment check of all the cells it was given
