@@ -70,7 +70,7 @@ fn incomplete_folders_say_what_is_missing() {
 }
 
 /// The file `program` resolves to on this process's PATH.
-fn on_path(program: &str) -> PathBuf {
+pub fn on_path(program: &str) -> PathBuf {
     let path = std::env::var_os("PATH").expect("PATH is set");
     std::env::split_paths(&path)
         .map(|dir| dir.join(program))

@@ -28,6 +28,7 @@ mod m3_lsup;
 mod model_probe;
 mod models;
 mod pin_exit;
+mod reports_netgen;
 mod route_corner_pinch;
 mod route_shared_tail;
 mod signoff_abut;

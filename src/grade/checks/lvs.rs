@@ -3,7 +3,9 @@
 //! device counts by model, then devices wired differently (the nets that differ), then
 //! device properties (W, L: layout value vs reference), then pins. Details list
 //! everything that differs, pins last. Nets Magic named itself (`a_119_47#`) are given
-//! with their point in um.
+//! with their point in um. A netgen report that cannot be read whole (missing, cut short,
+//! garbled: [`crate::signoff::lvs::parse_netgen_report`]) stops the grading with an
+//! infrastructure error and no grade, since it says nothing about the submission.
 //!
 //! Widths are the student's within the lab's ranges ([`crate::grade::lab::Sizing`]): a W
 //! difference on a matched device passes when the layout's total W lies in that device's
@@ -43,6 +45,8 @@ impl Check for Lvs {
             Err(blocked) => return Ok(blocked),
         };
         let dir = ctx.work_dir.join("lvs");
+        // A report netgen did not write whole is an infrastructure error (`?` stops the
+        // grading); a whole report saying the circuits differ is the student's failure.
         let report = match signoff::lvs(&extraction.lvs_spice, &ctx.lab.netlist, &ctx.lab.cell, &dir) {
             Ok(report) => report,
             Err(e) => return Ok(Outcome::fail(format!("netgen failed: {}", e.into_problem()?))),
@@ -115,12 +119,11 @@ fn totals(p: &PropertyMismatch, d: &ListedDevice) -> Option<(i64, i64, i64)> {
     (total % reference == 0).then_some((layout * fingers, total, fingers))
 }
 
-/// The circuits match uniquely with their pins, and every property difference is accepted.
+/// The circuits match uniquely with their pins, and every property difference is accepted
+/// (the reader refuses a report whose "Property errors were found." comes without them).
 fn matches(report: &LvsReport, judged: &[Judged]) -> bool {
-    let unread_property_errors = report.property_errors && report.property_mismatches.is_empty();
     report.final_result.starts_with("Circuits match uniquely")
         && !report.pin_matching_failed
-        && !unread_property_errors
         && judged.iter().all(|j| matches!(j, Judged::Accepted(_)))
 }
 
@@ -222,7 +225,7 @@ mod tests {
     }
 
     #[test]
-    fn a_match_needs_every_property_difference_accepted_and_every_error_read() {
+    fn a_match_needs_every_property_difference_accepted() {
         let report = |property_errors: bool, mismatches: Vec<PropertyMismatch>| LvsReport {
             final_result: "Circuits match uniquely.".into(),
             property_errors,
@@ -232,7 +235,6 @@ mod tests {
         let accepted = [Judged::Accepted(String::new())];
         assert!(matches(&report(true, vec![w_of_mp("0.8")]), &accepted));
         assert!(!matches(&report(true, vec![w_of_mp("0.8")]), &[Judged::Failed(String::new())]));
-        assert!(!matches(&report(true, Vec::new()), &[]), "property errors with no difference read must fail");
         assert!(matches(&report(false, Vec::new()), &[]));
     }
 }
