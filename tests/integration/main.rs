@@ -30,6 +30,7 @@ mod models;
 mod pin_exit;
 mod reports_klayout;
 mod reports_magic;
+mod reports_netgen;
 mod route_corner_pinch;
 mod route_shared_tail;
 mod signoff_abut;
