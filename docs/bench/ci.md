@@ -25,6 +25,11 @@ foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed wit
 - **tools**: the integration tests of 7b50f49 run once more with every tool (`klayout`, `magic`,
   `ngspice`, `netgen`, `openroad`, `sta`, `yosys`, `iverilog`) behind a wrapper that logged each
   call's user + system CPU and folder (`taskset -c 2-5`, two test threads): where the CPU went.
+- **ci8**: the same command at b62c105 (issue 34's sign-off LVS of every cell), 2026-12-17
+  23:00-23:52 UTC, while three helpers built and tested on the other six cores: PASS in 3123 s
+  (set-up 256, build 461, unit 2, integration 1679 (132 tests), cells 8, block flows 717), 5996 s
+  of CPU (192 %), `git status` clean after it. signoff_lvs_cells took 22.7 s there, 22.2 s of it
+  in the test that happened to build and extract the 16 cells for views_libs.
 - **ci4** (b49a5fd, 3636 s) and **ci3** (bb5e385, 2852 s): earlier runs, kept for the trend.
 
 ## Stages
@@ -118,6 +123,7 @@ characterization: 1788 transients at each corner for fa28_1 (6 arcs, 18 sensitiz
 | change | what CI runs | cost on two cores | run |
 |---|---|---|---|
 | sign-off LVS of every cell, and W and L just past and inside netgen's tolerance (issue 34; docs/signoff.md) | 16 netgen runs against each cell's CDL and 128 against copies of it, on the extraction views_libs already made (now `views_support::prepared`, shared): no extraction added | 1.9 s of wall time for both tests together (each prints its own: 1.9 s and 1.8 s, side by side); the module 10.2 s wall, 19.1 CPU s, of which the shared extraction of the 16 cells 14.2 s | `/usr/bin/time taskset -c 2,3 cargo test --release --test integration signoff_lvs_cells:: -- --test-threads 2` at b62c105, 2026-12-17 23:01 UTC |
+| reports read whole (issue 35; docs/signoff.md): Magic's, the kit deck's and netgen's reports damaged by a shim of the tool ahead of PATH, through `gatelabs signoff` and `gatelabs grade` | `reports_magic` (2 tests: 3 sign-offs, 2 gradings), `reports_klayout` (6: 3 sign-offs, 3 gradings), `reports_netgen` (5: 3 sign-offs, 2 gradings); the readers' unit tests; 5 more `blocks_common` tests on committed reports | `reports_magic` 8.8 s and 9.1 s (two runs), `reports_klayout` 27.8 s, `reports_netgen` 33.6 s wall (54.7 CPU s); unit tests and `blocks_common` about 1 s together | each module alone, `cargo test --release --test integration <module>:: -- --test-threads 2` pinned to two cores of their own (`taskset -c 4,5`, `2,3`, `6,7`) on 2026-12-17 and 18 while other builds and tests ran on the other cores, at a929db9, 2edcbe6 and 6dc8fd6 |
 
 ## Targets (issue 24 item 5), measured in ci6 at 59a51df
 
