@@ -108,9 +108,9 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057301;
-            rise_capacitance : 0.00057359;
-            fall_capacitance : 0.00057243;
+            capacitance : 0.0010196;
+            rise_capacitance : 0.0010199;
+            fall_capacitance : 0.0010194;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -108,9 +108,9 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057011;
-            rise_capacitance : 0.00057007;
-            fall_capacitance : 0.00057016;
+            capacitance : 0.0010286;
+            rise_capacitance : 0.0010285;
+            fall_capacitance : 0.0010287;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

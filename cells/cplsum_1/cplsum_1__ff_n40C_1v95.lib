@@ -108,9 +108,9 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057620;
-            rise_capacitance : 0.00057598;
-            fall_capacitance : 0.00057642;
+            capacitance : 0.0010119;
+            rise_capacitance : 0.0010119;
+            fall_capacitance : 0.0010118;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -108,9 +108,9 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057600;
-            rise_capacitance : 0.00057622;
-            fall_capacitance : 0.00057578;
+            capacitance : 0.00095153;
+            rise_capacitance : 0.00095245;
+            fall_capacitance : 0.00095061;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -108,9 +108,9 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057236;
-            rise_capacitance : 0.00057298;
-            fall_capacitance : 0.00057174;
+            capacitance : 0.00096449;
+            rise_capacitance : 0.00096456;
+            fall_capacitance : 0.00096442;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -108,9 +108,9 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057976;
-            rise_capacitance : 0.00057969;
-            fall_capacitance : 0.00057984;
+            capacitance : 0.00094225;
+            rise_capacitance : 0.00094211;
+            fall_capacitance : 0.00094239;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -108,9 +108,9 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057461;
-            rise_capacitance : 0.00057418;
-            fall_capacitance : 0.00057505;
+            capacitance : 0.00098956;
+            rise_capacitance : 0.00098972;
+            fall_capacitance : 0.00098939;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

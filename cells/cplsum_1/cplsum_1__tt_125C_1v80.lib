@@ -108,9 +108,9 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057095;
-            rise_capacitance : 0.00057143;
-            fall_capacitance : 0.00057047;
+            capacitance : 0.00099964;
+            rise_capacitance : 0.00099944;
+            fall_capacitance : 0.00099985;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

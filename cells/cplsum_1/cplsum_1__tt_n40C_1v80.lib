@@ -108,9 +108,9 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00057739;
-            rise_capacitance : 0.00057710;
-            fall_capacitance : 0.00057769;
+            capacitance : 0.00098016;
+            rise_capacitance : 0.00097948;
+            fall_capacitance : 0.00098084;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

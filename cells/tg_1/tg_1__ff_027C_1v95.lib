@@ -90,9 +90,9 @@ library ("gatelabs__tg_1__ff_027C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0012277;
-            rise_capacitance : 0.0012275;
-            fall_capacitance : 0.0012279;
+            capacitance : 0.0034293;
+            rise_capacitance : 0.0034293;
+            fall_capacitance : 0.0034294;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,9 +108,9 @@ library ("gatelabs__tg_1__ff_027C_1v95") {
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00059527;
-            rise_capacitance : 0.00062126;
-            fall_capacitance : 0.00056928;
+            capacitance : 0.0010391;
+            rise_capacitance : 0.0010108;
+            fall_capacitance : 0.0010675;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -90,9 +90,9 @@ library ("gatelabs__tg_1__ff_125C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0012404;
-            rise_capacitance : 0.0012412;
-            fall_capacitance : 0.0012397;
+            capacitance : 0.0035339;
+            rise_capacitance : 0.0035337;
+            fall_capacitance : 0.0035342;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,9 +108,9 @@ library ("gatelabs__tg_1__ff_125C_1v95") {
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00060618;
-            rise_capacitance : 0.00061082;
-            fall_capacitance : 0.00060155;
+            capacitance : 0.0010572;
+            rise_capacitance : 0.0010521;
+            fall_capacitance : 0.0010624;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

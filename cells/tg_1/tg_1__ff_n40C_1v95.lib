@@ -90,9 +90,9 @@ library ("gatelabs__tg_1__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0012183;
-            rise_capacitance : 0.0012181;
-            fall_capacitance : 0.0012185;
+            capacitance : 0.0033519;
+            rise_capacitance : 0.0033520;
+            fall_capacitance : 0.0033518;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,9 +108,9 @@ library ("gatelabs__tg_1__ff_n40C_1v95") {
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00060195;
-            rise_capacitance : 0.00062932;
-            fall_capacitance : 0.00057457;
+            capacitance : 0.0010094;
+            rise_capacitance : 0.00098050;
+            fall_capacitance : 0.0010383;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -90,9 +90,9 @@ library ("gatelabs__tg_1__ss_027C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0013532;
-            rise_capacitance : 0.0013530;
-            fall_capacitance : 0.0013533;
+            capacitance : 0.0034842;
+            rise_capacitance : 0.0034837;
+            fall_capacitance : 0.0034846;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,9 +108,9 @@ library ("gatelabs__tg_1__ss_027C_1v60") {
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00061299;
-            rise_capacitance : 0.00063956;
-            fall_capacitance : 0.00058641;
+            capacitance : 0.00094376;
+            rise_capacitance : 0.00091444;
+            fall_capacitance : 0.00097308;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -90,9 +90,9 @@ library ("gatelabs__tg_1__ss_125C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0013675;
-            rise_capacitance : 0.0013673;
-            fall_capacitance : 0.0013677;
+            capacitance : 0.0036109;
+            rise_capacitance : 0.0036107;
+            fall_capacitance : 0.0036112;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,9 +108,9 @@ library ("gatelabs__tg_1__ss_125C_1v60") {
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00057705;
-            rise_capacitance : 0.00062690;
-            fall_capacitance : 0.00052720;
+            capacitance : 0.00097046;
+            rise_capacitance : 0.00096411;
+            fall_capacitance : 0.00097680;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

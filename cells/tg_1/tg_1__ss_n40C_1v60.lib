@@ -90,9 +90,9 @@ library ("gatelabs__tg_1__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0013411;
-            rise_capacitance : 0.0013409;
-            fall_capacitance : 0.0013412;
+            capacitance : 0.0033909;
+            rise_capacitance : 0.0033903;
+            fall_capacitance : 0.0033915;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,9 +108,9 @@ library ("gatelabs__tg_1__ss_n40C_1v60") {
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00062331;
-            rise_capacitance : 0.00065047;
-            fall_capacitance : 0.00059616;
+            capacitance : 0.00090984;
+            rise_capacitance : 0.00088162;
+            fall_capacitance : 0.00093806;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -90,9 +90,9 @@ library ("gatelabs__tg_1__tt_027C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0012903;
-            rise_capacitance : 0.0012901;
-            fall_capacitance : 0.0012904;
+            capacitance : 0.0034740;
+            rise_capacitance : 0.0034735;
+            fall_capacitance : 0.0034746;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,9 +108,9 @@ library ("gatelabs__tg_1__tt_027C_1v80") {
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00060268;
-            rise_capacitance : 0.00063011;
-            fall_capacitance : 0.00057525;
+            capacitance : 0.00099858;
+            rise_capacitance : 0.00096988;
+            fall_capacitance : 0.0010273;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -90,9 +90,9 @@ library ("gatelabs__tg_1__tt_125C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0013034;
-            rise_capacitance : 0.0013032;
-            fall_capacitance : 0.0013036;
+            capacitance : 0.0035866;
+            rise_capacitance : 0.0035863;
+            fall_capacitance : 0.0035869;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,9 +108,9 @@ library ("gatelabs__tg_1__tt_125C_1v80") {
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00059798;
-            rise_capacitance : 0.00061806;
-            fall_capacitance : 0.00057791;
+            capacitance : 0.0010193;
+            rise_capacitance : 0.0010142;
+            fall_capacitance : 0.0010243;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

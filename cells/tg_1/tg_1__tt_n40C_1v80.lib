@@ -90,9 +90,9 @@ library ("gatelabs__tg_1__tt_n40C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0012796;
-            rise_capacitance : 0.0012794;
-            fall_capacitance : 0.0012798;
+            capacitance : 0.0033913;
+            rise_capacitance : 0.0033922;
+            fall_capacitance : 0.0033905;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,9 +108,9 @@ library ("gatelabs__tg_1__tt_n40C_1v80") {
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00061148;
-            rise_capacitance : 0.00063866;
-            fall_capacitance : 0.00058431;
+            capacitance : 0.00096754;
+            rise_capacitance : 0.00093889;
+            fall_capacitance : 0.00099618;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

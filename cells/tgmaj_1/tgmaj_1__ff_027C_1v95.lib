@@ -133,9 +133,9 @@ library ("gatelabs__tgmaj_1__ff_027C_1v95") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0014534;
-            rise_capacitance : 0.0014551;
-            fall_capacitance : 0.0014517;
+            capacitance : 0.0020961;
+            rise_capacitance : 0.0020953;
+            fall_capacitance : 0.0020970;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

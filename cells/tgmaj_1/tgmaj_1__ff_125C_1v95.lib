@@ -133,9 +133,9 @@ library ("gatelabs__tgmaj_1__ff_125C_1v95") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0014503;
-            rise_capacitance : 0.0014483;
-            fall_capacitance : 0.0014523;
+            capacitance : 0.0021488;
+            rise_capacitance : 0.0021499;
+            fall_capacitance : 0.0021478;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

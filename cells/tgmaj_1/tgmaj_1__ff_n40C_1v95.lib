@@ -133,9 +133,9 @@ library ("gatelabs__tgmaj_1__ff_n40C_1v95") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0014553;
-            rise_capacitance : 0.0014552;
-            fall_capacitance : 0.0014553;
+            capacitance : 0.0020596;
+            rise_capacitance : 0.0020591;
+            fall_capacitance : 0.0020600;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

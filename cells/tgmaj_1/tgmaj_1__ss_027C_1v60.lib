@@ -133,9 +133,9 @@ library ("gatelabs__tgmaj_1__ss_027C_1v60") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0014145;
-            rise_capacitance : 0.0014141;
-            fall_capacitance : 0.0014149;
+            capacitance : 0.0019315;
+            rise_capacitance : 0.0019307;
+            fall_capacitance : 0.0019323;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -133,9 +133,9 @@ library ("gatelabs__tgmaj_1__ss_125C_1v60") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0014111;
-            rise_capacitance : 0.0014119;
-            fall_capacitance : 0.0014103;
+            capacitance : 0.0019920;
+            rise_capacitance : 0.0019920;
+            fall_capacitance : 0.0019920;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -133,9 +133,9 @@ library ("gatelabs__tgmaj_1__ss_n40C_1v60") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0014173;
-            rise_capacitance : 0.0014190;
-            fall_capacitance : 0.0014157;
+            capacitance : 0.0018898;
+            rise_capacitance : 0.0018897;
+            fall_capacitance : 0.0018900;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

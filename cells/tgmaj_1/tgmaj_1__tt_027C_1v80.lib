@@ -133,9 +133,9 @@ library ("gatelabs__tgmaj_1__tt_027C_1v80") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0014387;
-            rise_capacitance : 0.0014390;
-            fall_capacitance : 0.0014384;
+            capacitance : 0.0020243;
+            rise_capacitance : 0.0020261;
+            fall_capacitance : 0.0020225;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -133,9 +133,9 @@ library ("gatelabs__tgmaj_1__tt_125C_1v80") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0014336;
-            rise_capacitance : 0.0014344;
-            fall_capacitance : 0.0014329;
+            capacitance : 0.0020792;
+            rise_capacitance : 0.0020797;
+            fall_capacitance : 0.0020786;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

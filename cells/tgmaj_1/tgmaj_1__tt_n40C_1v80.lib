@@ -133,9 +133,9 @@ library ("gatelabs__tgmaj_1__tt_n40C_1v80") {
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0014392;
-            rise_capacitance : 0.0014382;
-            fall_capacitance : 0.0014402;
+            capacitance : 0.0019875;
+            rise_capacitance : 0.0019879;
+            fall_capacitance : 0.0019872;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

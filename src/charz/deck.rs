@@ -156,7 +156,11 @@ fn pulse(drive: Drive, vdd: f64) -> String {
 /// The `meas` (or `let`) line computing `m` into vector `vector`.
 fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
     let at = |frac: f64| frac * vdd;
+    // The input makes one edge; the output's edge is its last crossing: an output that glitches
+    // through a threshold first (ha_1's COUT dips to 0.71 V before it falls) has its first
+    // crossing in the glitch, not in the edge.
     let cross = |e: Edge| if e == Edge::Rise { "rise=1" } else { "fall=1" };
+    let last = |e: Edge| if e == Edge::Rise { "rise=LAST" } else { "fall=LAST" };
     let from = RAMP_START_NS * 1e-9;
     match &m.quantity {
         Quantity::Delay {
@@ -171,7 +175,7 @@ fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
             cross(*input_edge),
             output_node(output),
             at(DELAY_THRESHOLD),
-            cross(*output_edge)
+            last(*output_edge)
         ),
         Quantity::Transition { output, edge } => {
             let (first, second) = match edge {
@@ -182,9 +186,9 @@ fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
             format!(
                 "meas tran {vector} trig v({node}) val={} {} targ v({node}) val={} {}",
                 at(first),
-                cross(*edge),
+                last(*edge),
                 at(second),
-                cross(*edge)
+                last(*edge)
             )
         }
         Quantity::SupplyCharge => format!("meas tran {vector} integ i(vpwr_source) from={from:e}"),

@@ -389,7 +389,8 @@ impl Procedure for ArcTiming {
 }
 
 /// Input pin capacitance from the charge the driving source delivers over one edge,
-/// at the middle slew and the smallest load, worst case over sensitizing states.
+/// at the middle slew and the smallest load, worst case over sensitizing states (over every
+/// state of the other inputs for an input no arc starts at).
 pub struct PinCapacitance;
 
 impl PinCapacitance {
@@ -407,6 +408,8 @@ impl PinCapacitance {
         states.sort();
         states.dedup();
         if states.is_empty() {
+            // No arc starts at this input (a complement input, a pin that only holds): every
+            // state of the others, so the worst is the worst there is, not the first state's.
             let side: Vec<String> = job
                 .spec
                 .inputs
@@ -414,7 +417,7 @@ impl PinCapacitance {
                 .filter(|p| *p != input)
                 .cloned()
                 .collect();
-            states.push(all_states(&side).remove(0));
+            states = all_states(&side);
         }
         states
     }

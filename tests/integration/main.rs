@@ -11,6 +11,7 @@ mod build_cli;
 mod charz_cells;
 mod charz_inv;
 mod charz_support;
+mod charz_worst_state;
 mod charz_units;
 mod ci_scope;
 mod ci_times;

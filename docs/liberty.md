@@ -81,6 +81,32 @@ OpenSTA and the tt library before (commit b36b800) and after this change:
 | same path, mux2i_1 A0=1, A1=0 held (`set_case_analysis` on its pins) | 1.592 ns; mux S->Y 0.294 ns | 1.516 ns; mux S->Y 0.218 ns (the `A0&!A1` arc) |
 | max_capacitance / max_slew violations | none | none |
 
+## What an entry measures
+
+- A delay runs from the input's 50 % crossing to the output's **last** 50 % crossing in the
+  direction of its edge, and a transition between the output's last 80 % and 20 % crossings
+  (ngspice `rise=LAST` / `fall=LAST`): the input makes one edge per simulation, so an output that
+  dips through a threshold and turns back before its edge is measured at the edge, not in the
+  glitch. This moved ha_1 A->COUT cell_fall at the smallest slew and the second load from 0.033 ns
+  to 0.134 ns at tt, and some entries of fa16_1's tables (its TG carry) the same way; every other
+  cell's tables stayed byte for byte. ha_1 COUT at the smallest load is not such a case on this
+  extraction: it crosses 50 % at 0.016 ns, sits at 0.71-0.80 V for some 100 ps and then falls, so
+  its first crossing is its last, and its max_capacitance at tt_027C (0.00054 pF, from that
+  table) stays an outlier beside tt_125C's 0.095 pF (issue 25, left for the R+C extraction).
+- An input pin's capacitance is the charge its source delivers over one edge at the middle slew
+  and the smallest load, over the supply, worst over the states that sensitize its arcs; an
+  input that starts no arc (a complement input such as tgmaj_1's and cplsum_1's HN, a pass
+  gate's data and enable inputs) is measured in every state of the other inputs and the worst
+  kept. Before, such a pin was measured in the first state only: tgmaj_1 HN 0.00144 pF against
+  0.00202 pF in its worst state (A=0, CIN=1), cplsum_1 HN 0.00057 against 0.00099 pF (CIN=1),
+  tg_1 A 0.00129 against 0.00347 pF (the gate on, Y's side seen through it).
+
+`tests/integration/charz_worst_state.rs` holds both against simulations of its own (its own
+decks, its own reading of the waveform): the HN capacitances of tgmaj_1 and cplsum_1 at tt and
+ss against their worst state, and ha_1's cell_fall above against COUT's last crossing; on the
+files before this change all of them failed. Numbers from `gatelabs characterize cells/*/
+--all-corners` (`make temps`) on 2026-12-18.
+
 ## Limits consistent with max_transition
 
 max_capacitance used to be the largest table load (0.181 pF for x1 cells), where output

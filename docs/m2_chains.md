@@ -160,11 +160,11 @@ Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COU
 | ripple4_fa16_1 | tt | rise | 1289 | 882 | 514 | -60.1 % |
 | ripple4_fa16_1 | tt | fall | 634 | 444 | 402 | -36.7 % |
 | ripple4_fa16_1 | ss | rise | 2133 | 1505 | 918 | -57.0 % |
-| ripple4_fa16_1 | ss | fall | 1078 | 780 | 666 | -38.2 % |
+| ripple4_fa16_1 | ss | fall | 1078 | 780 | 665 | -38.3 % |
 | ripple8_fa16_1_buf4 | tt | rise | 2700 | 2030 | 1024 | -62.1 % |
 | ripple8_fa16_1_buf4 | tt | fall | 1407 | 1051 | 882 | -37.3 % |
 | ripple8_fa16_1_buf4 | ss | rise | 4590 | 3470 | 1944 | -57.6 % |
-| ripple8_fa16_1_buf4 | ss | fall | 2469 | 1877 | 1508 | -38.9 % |
+| ripple8_fa16_1_buf4 | ss | fall | 2469 | 1877 | 1494 | -39.5 % |
 <!-- sta table: end -->
 
 **fa16_1 (our Liberty): OpenSTA is 59-64 % under the simulated rising carry, 32-39 % under the

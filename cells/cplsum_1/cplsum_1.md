@@ -16,7 +16,7 @@ CPL sum of the hybrid adder, S = H xor CIN.
 |---|---|---|---|
 | CIN | input | 0.00830 | 0.00822 |
 | H | input | 0.00104 | 0.00102 |
-| HN | input | 0.00057 | 0.00057 |
+| HN | input | 0.00099 | 0.00096 |
 | S | output | - | - |
 
 Leakage (average over input states): 0.0211 nW at tt_027C_1v80, 0.1274 nW at ss_125C_1v60.

@@ -14,9 +14,9 @@ Transmission gate. Y follows A while EN=1 and EN_B=0, else Y floats.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00129 | 0.00137 |
+| A | input | 0.00347 | 0.00361 |
 | EN | input | 0.00083 | 0.00083 |
-| EN_B | input | 0.00060 | 0.00058 |
+| EN_B | input | 0.00100 | 0.00097 |
 | Y | output | - | - |
 
 Leakage (average over input states): 0.0039 nW at tt_027C_1v80, 0.0213 nW at ss_125C_1v60.

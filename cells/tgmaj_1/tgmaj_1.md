@@ -17,7 +17,7 @@ Transmission-gate carry, COUT = A.HN + CIN.H, i.e. COUT = H ? CIN : A.
 | A | input | 0.00415 | 0.00433 |
 | CIN | input | 0.00427 | 0.00445 |
 | H | input | 0.00196 | 0.00193 |
-| HN | input | 0.00144 | 0.00141 |
+| HN | input | 0.00202 | 0.00199 |
 | COUT | output | - | - |
 
 Leakage (average over input states): 0.0091 nW at tt_027C_1v80, 0.0263 nW at ss_125C_1v60.
