@@ -28,6 +28,11 @@ grader cases; under `CI=true` a test that sees either fails instead
 (`tests/integration/ci_scope.rs`). Every folder under `cells/` must hold its committed `.sym`
 and `.lef`, and every lab under `labs/` its grader cases in `tests/cases/<lab>/cases.toml`:
 one that lacks them fails the suite.
+Among the checks: every cell's netgen LVS against its hand-written CDL, and copies of that CDL
+with one device's W or L just past netgen's tolerance (must fail, naming device and property) and
+just inside it (must match); a DRC or LVS report that cannot be read whole (missing, cut short,
+garbled) stops sign-off, grading and the block flows with an infrastructure error, never a
+verdict (docs/signoff.md).
 
 `make test` prints each stage's wall time and each integration test's (docs/bench/ci.md: the
 cost per stage and per added cell, and where the CPU goes). CI gives it 60 minutes on as few as
@@ -114,8 +119,8 @@ ss 125 C with every input vector (each checked output level reached from the opp
 `--json` for machines; exit status 0 only when every check passes. No verdict depends on
 time: a transient that takes many times its nominal count of time points is stopped at a
 fixed count (`charz::session::TIME_POINTS_PER_STEP`) and fails, and a tool that cannot be
-run (missing, or still running at the hang guard `tool::HANG_GUARD`) stops grading with an
-infrastructure error naming it and gives no grade. About 6-10 s per
+run (missing, or still running at the hang guard `tool::HANG_GUARD`), or whose report cannot
+be read whole, stops grading with an infrastructure error naming it and gives no grade. About 6-10 s per
 submission alone (KLayout's deck is over half of it: docs/bench/grader.md).
 
 Beside pass/fail, a quality score rates the layout against the lab's reference
