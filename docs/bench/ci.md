@@ -32,7 +32,7 @@ foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed wit
   in the test that happened to build and extract the 16 cells for views_libs.
 - **ci9**: the same command at 2342aae (issue 35's readers and their tests merged), 2026-12-18
   00:31-01:24 UTC, while the Liberty files were regenerated and block flows ran on the other six
-  cores: PASS in 3145 s (set-up 266, build 487, unit 2 (187 tests), integration 1677 (150 tests),
+  cores: PASS in 3145 s (set-up 260, build 487, unit 2 (187 tests), integration 1677 (150 tests),
   cells 9, block flows 710), 5977 s of CPU (190 %), `git status` clean after it. The report
   tests' summed times there: reports_klayout 67.8 s, reports_netgen 62.6 s, reports_magic 16.2 s,
   blocks_common 2.7 s (two tests at a time, so about half of that is wall time).
