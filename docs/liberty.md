@@ -91,8 +91,10 @@ OpenSTA and the tt library before (commit b36b800) and after this change:
   to 0.134 ns at tt, and some entries of fa16_1's tables (its TG carry) the same way; every other
   cell's tables stayed byte for byte. ha_1 COUT at the smallest load is not such a case on this
   extraction: it crosses 50 % at 0.016 ns, sits at 0.71-0.80 V for some 100 ps and then falls, so
-  its first crossing is its last, and its max_capacitance at tt_027C (0.00054 pF, from that
-  table) stays an outlier beside tt_125C's 0.095 pF (issue 25, left for the R+C extraction).
+  its first crossing is its last (issue 25 leaves it to the R+C extraction). Its max_capacitance
+  at tt_027C (0.00054 pF, beside tt_125C's 0.095 pF) comes from another table: A->COUT
+  fall_transition at the 1.5 ns input slew is 1.59 ns at the smallest loads, falling with load
+  (docs/unmet.md).
 - An input pin's capacitance is the charge its source delivers over one edge at the middle slew
   and the smallest load, over the supply, worst over the states that sensitize its arcs; an
   input that starts no arc (a complement input such as tgmaj_1's and cplsum_1's HN, a pass
