@@ -43,14 +43,19 @@ every lab are graded as one batch whose kit-deck DRC is one KLayout run over eve
 placements merged side by side (`grade::grade_batch`, `signoff::merge`), the abutment screen
 computes each pair of edge profiles once, characterization starts its costliest cells first, a
 damaged chain simulates only its first corner (tt rejects it), the chains, the damaged chains
-and the abutting groups each share one block, and the block flows run two at a time. The latest
-run, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of 2026-12-17
+and the abutting groups each share one block, and the block flows run two at a time. The fastest
+run so far, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of 2026-12-17
 (commit 59a51df) with the machine's other cores nearly idle, passed in 2209 s (37 min): set-up
 with Debian's Rust and the crates 189 s, build 302 s, unit tests 3 s (157), integration tests
 1243 s (128, none ignored), cells 9 s, block flows 463 s (seven flows, two at a time, one core
 each; the 4-bit chains block, 395 s, is the longest); `git status` was clean after it. The same
 command on commit a74424c an hour later passed in 2825 s (47 min): the same work took 28 % more
-CPU that hour (docs/bench/ci.md); on 4c12ba2 (the last code change) in 2556 s (43 min). The issue's 30-minute target is not met yet (docs/unmet.md).
+CPU that hour (docs/bench/ci.md); on 4c12ba2 in 2556 s (43 min). With every cell's sign-off LVS
+and the LVS edge copies (issue 34), the report tests (issue 35) and the first part of issue 25,
+the same command on a fresh clone of b4b478c (2026-12-18 01:26-02:15 UTC, the other cores nearly
+idle) passed in 2931 s (49 min): set-up 291 s, build 425 s, unit tests 3 s (187), integration
+tests 1620 s (153, none ignored), cells 6 s, block flows 586 s; `git status` was clean after it.
+Issue 24's 30-minute target is not met (docs/unmet.md).
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one

@@ -36,6 +36,11 @@ foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed wit
   cells 9, block flows 710), 5977 s of CPU (190 %), `git status` clean after it. The report
   tests' summed times there: reports_klayout 67.8 s, reports_netgen 62.6 s, reports_magic 16.2 s,
   blocks_common 2.7 s (two tests at a time, so about half of that is wall time).
+- **ci10**: the same command at b4b478c (issue 25's first part: charz_worst_state, the
+  regenerated Liberty files), 2026-12-18 01:26-02:15 UTC, the other cores nearly idle: PASS in
+  2931 s (set-up 291, build 425, unit 3 (187 tests), integration 1620 (153 tests), cells 6, block
+  flows 586), 5701 s of CPU (195 %), `git status` clean after it; charz_worst_state 19.4 s of test
+  time.
 - **ci4** (b49a5fd, 3636 s) and **ci3** (bb5e385, 2852 s): earlier runs, kept for the trend.
 
 ## Stages
