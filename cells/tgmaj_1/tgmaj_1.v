@@ -1,7 +1,8 @@
 // gatelabs__tgmaj_1: transmission-gate carry, COUT = A.HN + CIN.H, i.e. COUT = H ? CIN : A.
 // HN must be the complement of H (H = A xor B in the full adder, so A.HN = A.B).
 // The output is full swing but unbuffered: it is driven through the TGs by A or CIN.
-// The assign is expression (4) of the seed 000_8df99b108cdb47c5.txt; with H = HN the layout shorts A to CIN.
+// The assign is expression (4) of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)", section 3 (Proposed full adder); with H = HN the layout
+// shorts A to CIN.
 `timescale 1ns / 1ps
 `celldefine
 module gatelabs__tgmaj_1 (COUT, A, CIN, H, HN);

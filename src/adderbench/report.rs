@@ -142,6 +142,8 @@ pub fn step_line(k: &StepCheck) -> String {
 
 /// The seed the M2 bench follows, by its file name in the project's reference documents.
 pub const SEED_FILE: &str = "../shared/seeds/000_8df99b108cdb47c5.txt";
+/// How the documents cite [`SEED_FILE`]: by its title (../shared/seeds/INDEX.md), never its file name.
+pub const SEED_TITLE: &str = "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)";
 
 /// Table 1 of [`SEED_FILE`] (1.8 V, 50 MHz): name, power uW, delay ps, PDP fJ, devices.
 const SEED_TABLE_1: [(&str, f64, f64, f64, u32); 4] = [
@@ -291,7 +293,7 @@ pub fn markdown(
             r.map_or("-", |r| if r.status == Status::Ok { "ok" } else { "FAIL" }),
         )?;
     }
-    writeln!(t, "\nBeside it, as context only, Table 1 of the seed `{SEED_FILE}`: 1.8 V, 50 MHz, room temperature. Not SKY130 and not comparable number for number: another process, simulator and testbench sizing.\n")?;
+    writeln!(t, "\nBeside it, as context only, Table 1 of \"{SEED_TITLE}\" (section 4, Simulation results): 1.8 V, 50 MHz, room temperature. Not SKY130 and not comparable number for number: another process, simulator and testbench sizing.\n")?;
     writeln!(t, "| adder (seed Table 1) | power (uW) | delay (ps) | PDP (fJ) | transistors |\n|---|---|---|---|---|")?;
     for (name, p, d, pdp, n) in SEED_TABLE_1 {
         writeln!(t, "| {name} | {p} | {d} | {pdp} | {n} |")?;

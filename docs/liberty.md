@@ -107,7 +107,9 @@ OpenSTA and the tt library before (commit b36b800) and after this change:
 decks, its own reading of the waveform): the HN capacitances of tgmaj_1 and cplsum_1 at tt and
 ss against their worst state, and ha_1's cell_fall above against COUT's last crossing; on the
 files before this change all of them failed. Numbers from `gatelabs characterize cells/*/
---all-corners` (`make temps`) on 2026-12-18.
+--all-corners` (`make temps`) on 2026-12-18, committed as b4b478c, and from
+`cargo test --release --test integration charz_worst_state::` on that commit and on its parent's
+Liberty files.
 
 ## Limits consistent with max_transition
 

@@ -99,8 +99,8 @@ cell out: with CIN falling and H = 0, S took about 3 ns or never fell below 20 %
   - A long L (0.5 um) on the hvt output pfet even raised the inverter threshold.
   - LVT pass nfets are not drawn by the generator yet.
 - **New cell**: PN = H ? CIN : !CIN, driven rail to rail by both branches, then S = !PN from the output
-  inverter (unchanged). This keeps the CPL-sum structure of the seed
-  `../shared/seeds/000_8df99b108cdb47c5.txt`: a select by H/HN between CIN and its
+  inverter (unchanged). This keeps the CPL-sum structure of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)", sections 2 and 3
+  (CPL style; Proposed full adder): a select by H/HN between CIN and its
   complement, then an output inverter.
   - H = 1: a transmission gate passes CIN (nfet gated by H, pfet gated by HN).
   - H = 0: a clocked inverter drives !CIN. Its n stack is CIN·HN to VGND and its p stack is CIN·H to

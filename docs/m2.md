@@ -106,7 +106,7 @@ Area against the kit's sites for the same function (fa16_1 <= 16, fa28_1 <= 16, 
 | cplsum_1 | 1.844 | 262.1 | 0.4833 | 13.76 | 7 | ok |
 | tgmaj_1 | 0.0002177 | 76.87 | 0.00001673 | 6.256 | 4 | ok |
 
-Beside it, as context only, Table 1 of the seed `../shared/seeds/000_8df99b108cdb47c5.txt`: 1.8 V, 50 MHz, room temperature. Not SKY130 and not comparable number for number: another process, simulator and testbench sizing.
+Beside it, as context only, Table 1 of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)" (section 4, Simulation results): 1.8 V, 50 MHz, room temperature. Not SKY130 and not comparable number for number: another process, simulator and testbench sizing.
 
 | adder (seed Table 1) | power (uW) | delay (ps) | PDP (fJ) | transistors |
 |---|---|---|---|---|

@@ -392,7 +392,7 @@ table at the top, and its committed Liberty files, predate this re-route (not re
   its COUT pin, and LVS failed on pin matching. The cell's own met1 left the block router
   no clean way in. Re-routed with `met1=10` (met1 ten times dearer than li1) it signs off
   as before, and the block passes.
-- fa16_1 had 15 devices, one fewer than the 16 of the seed `000_8df99b108cdb47c5.txt`, as first drawn; it now has 18, the
+- fa16_1 had 15 devices, one fewer than the 16 of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)" (section 3), as first drawn; it now has 18, the
   A.B stack on H and a second finger of the H inverter's pfet added for the cold corner (above). Every output reaches the rails. H and HN are full swing (the xnx8_1 module with its feedback
   pfet and inverter). SUM passes CIN through a full transmission gate or comes from the
   inverter powered from H and HN. COUT passes CIN or A through full transmission gates.

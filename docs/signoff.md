@@ -112,7 +112,9 @@ no grade; a block flow ends with `RESULT: ERROR` and status 3). What each reader
   writes its marker count and an end line last; the markers read must equal that count, every
   record must be one the script writes, whole, and Magic's own count must be zero exactly when the
   markers are. Magic's count is not the number of markers otherwise: it counts the strips of its
-  error plane (tg_1 with a met1 sliver: 4 boxes, a count of 2; the damaged chains block: 36 and 10).
+  error plane (tg_1 with a met1 sliver: 4 boxes, a count of 2, in the runs of
+  `tests/integration/reports_magic.rs` at a929db9; the damaged chains block: 36 and 10, in
+  `bash blocks/chains/run.sh damaged --nproc 1` on 2026-12-17 with the readers of 4912cd3).
 - **The kit's KLayout deck** (`signoff::klayout_drc::read_lyrdb`; `reports.read_lyrdb`): the lyrdb
   parsed as XML through its closing tags, every item's category declared, every item a marker, so
   the items counted are the markers read. The grader's and sign-off's merged run reads the merged

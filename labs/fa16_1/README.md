@@ -18,7 +18,7 @@ need !A and !B, two more inverters; the feedback pfet does the cross-coupled loa
 SUM: a transmission gate (nfet gated by HN, pfet by H) passes CIN while H = 0; while
 H = 1 an inverter on CIN, powered from H and HN instead of the rails, drives !CIN. COUT:
 transmission gates pass CIN while H = 1 and A while H = 0. Eighteen transistors in the
-netlist, two more than the sixteen of the seed `000_8df99b108cdb47c5.txt` (the stack; and
+netlist, two more than the sixteen of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)" (section 3) (the stack; and
 the H inverter's pfet is two transistors in parallel, which the device list merges into
 one device of twice the width: at A = B = CIN = 0, A rising, SUM rises through it and
 the SUM inverter's pfet in series). Every output reaches the rails: each is passed
