@@ -108,8 +108,8 @@ impl Subckt {
         let widest = |pfet: bool| {
             let mut by_gate: std::collections::BTreeMap<&str, f64> = Default::default();
             for f in self.fets.iter().filter(|f| f.is_pfet == pfet) {
-                if f.drain.eq_ignore_ascii_case(output) || f.source.eq_ignore_ascii_case(output) {
-                    *by_gate.entry(f.gate.as_str()).or_default() += f.width_um;
+                if net_of(&f.drain).eq_ignore_ascii_case(output) || net_of(&f.source).eq_ignore_ascii_case(output) {
+                    *by_gate.entry(net_of(&f.gate)).or_default() += f.width_um;
                 }
             }
             by_gate.values().cloned().fold(0.0, f64::max)
@@ -117,6 +117,23 @@ impl Subckt {
         let n = widest(false) / X1_NFET_WIDTH_UM;
         let p = widest(true) / X1_PFET_WIDTH_UM;
         n.min(p).max(1.0)
+    }
+}
+
+/// The net a node of Magic's R+C netlist belongs to: `COUT.t2` (a device terminal) and
+/// `COUT.n3` (a point of the net's resistor network) are on net `COUT`; any other name is its
+/// own net.
+pub fn net_of(node: &str) -> &str {
+    match node.rsplit_once('.') {
+        Some((net, k))
+            if !net.is_empty()
+                && k.len() > 1
+                && (k.starts_with('t') || k.starts_with('n'))
+                && k[1..].bytes().all(|b| b.is_ascii_digit()) =>
+        {
+            net
+        }
+        _ => node,
     }
 }
 

@@ -1,6 +1,6 @@
 //! One cell from sources to a characterization spec: pins from the `.sym`, functions from
-//! the `.v`, views built into `<build>/cells/<cell>/`, the parasitic (C) netlist extracted
-//! into `<build>/views/<cell>/extract/`.
+//! the `.v`, views built into `<build>/cells/<cell>/`, the netlists extracted into
+//! `<build>/views/<cell>/extract/`; charz simulates the R+C one ([`rc_netlist`]).
 use super::cell_name;
 use super::function::{self, CellLogic};
 use crate::build::CellSources;
@@ -98,7 +98,9 @@ pub struct PreparedCell {
     pub lvs_spice: PathBuf,
     /// Devices plus parasitic capacitance (Magic `ext2spice cthresh 0`).
     pub pex_spice: PathBuf,
-    /// What charz simulates: `pex_spice`, or with complement inputs a copy whose subckt has
+    /// Devices plus parasitic resistance and capacitance (Magic `extresist`).
+    pub rc_spice: PathBuf,
+    /// What charz simulates: `rc_spice` in the form [`rc_netlist`] gives it, or with complement inputs a copy whose subckt has
     /// only the independent inputs and drives each complement pin from its pin through an
     /// ideal inverter (see [`PreparedCell::write_charz_netlists`]).
     pub charz_netlist: PathBuf,
@@ -118,12 +120,13 @@ impl PreparedCell {
         super::round_sig(self.width_um * self.height_um, 8)
     }
 
-    /// Write the netlists charz simulates into `dir` (a no-op without complement inputs).
+    /// Write the netlists charz simulates into `dir`: the R+C netlist in [`rc_netlist`]'s form,
+    /// and with complement inputs the two wrapped copies.
     pub fn write_charz_netlists(&mut self, dir: &Path) -> Result<()> {
         let logic = &self.view.logic;
         std::fs::create_dir_all(dir)?;
         let sub = Subckt::parse(
-            &canonical_netlist(&std::fs::read_to_string(&self.pex_spice)?, &self.view.name)?,
+            &rc_netlist(&std::fs::read_to_string(&self.rc_spice)?, &self.view.name, MERGE_BELOW_OHM)?,
             &self.view.name,
         )?;
         self.complement_netlist = None;
@@ -275,9 +278,10 @@ pub fn prepare(view: CellView, build_root: &Path) -> Result<PreparedCell> {
         gds,
         lef,
         supplies,
-        charz_netlist: ext.pex_spice.clone(),
+        charz_netlist: ext.rc_spice.clone(),
         lvs_spice: ext.lvs_spice,
         pex_spice: ext.pex_spice,
+        rc_spice: ext.rc_spice,
         complement_netlist: None,
         width_um,
         height_um,
@@ -320,6 +324,110 @@ pub fn canonical_netlist(text: &str, name: &str) -> Result<String> {
     }
     for (i, (a, b, v)) in caps.iter().enumerate() {
         out += &format!("C{i} {a} {b} {v}\n");
+    }
+    out += ".ends\n";
+    Ok(out)
+}
+
+/// Resistors of the R+C extraction below this many ohms are merged (their two nodes made one)
+/// in the netlist charz simulates. Zero merges none.
+pub const MERGE_BELOW_OHM: f64 = 0.0;
+
+/// Subckt `name` of Magic's R+C netlist (`ext2spice extresist on`) in a canonical form for
+/// characterization: devices in their order with every node renamed to its merged node;
+/// resistors below `merge_below_ohm` dropped and their two nodes made one (a pin names the
+/// node it is in; two pins are never made one); the other resistors and the capacitors with
+/// their terminals sorted, sorted, and renumbered; capacitors between the same two nodes
+/// summed, and a capacitor whose two nodes became one dropped. Magic writes the same
+/// capacitors in a different order from run to run, and the order of the circuit matrix moves
+/// ngspice's results in the fifth digit. A line that is none of a device, a two-terminal
+/// resistor or capacitor, or a comment is an error naming it.
+pub fn rc_netlist(text: &str, name: &str, merge_below_ohm: f64) -> Result<String> {
+    use crate::charz::netlist::spice_number;
+    use std::collections::BTreeMap;
+    let sub = Subckt::parse(text, name)?;
+    let mut lines = sub.text.lines();
+    let header = lines.next().unwrap_or_default().to_string();
+    let pins = &sub.pins;
+    let mut devices: Vec<Vec<String>> = Vec::new();
+    let mut resistors: Vec<(String, String, f64, String)> = Vec::new();
+    let mut caps: Vec<(String, String, f64)> = Vec::new();
+    for line in lines {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = w.first() else { continue };
+        if first.starts_with('*') || first.eq_ignore_ascii_case(".ends") {
+            continue;
+        }
+        match first.chars().next().map(|c| c.to_ascii_uppercase()) {
+            Some('X') => devices.push(w.iter().map(|t| t.to_string()).collect()),
+            Some('R') if w.len() == 4 => {
+                let ohm = spice_number(w[3]).with_context(|| format!("subckt {name}: resistor line `{line}`"))?;
+                resistors.push((w[1].into(), w[2].into(), ohm, w[3].into()));
+            }
+            Some('C') if w.len() == 4 => {
+                let farad = spice_number(w[3]).with_context(|| format!("subckt {name}: capacitor line `{line}`"))?;
+                caps.push((w[1].into(), w[2].into(), farad));
+            }
+            _ => bail!("subckt {name}: line `{line}` is not a device, a two-terminal resistor or capacitor, or a comment"),
+        }
+    }
+    // Union-find over node names; a pin is always the root of its set.
+    let mut parent: BTreeMap<String, String> = BTreeMap::new();
+    fn root(parent: &BTreeMap<String, String>, n: &str) -> String {
+        let mut n = n.to_string();
+        while let Some(p) = parent.get(&n) {
+            if *p == n {
+                break;
+            }
+            n = p.clone();
+        }
+        n
+    }
+    let is_pin = |n: &str| pins.iter().any(|p| p == n);
+    let mut small: Vec<&(String, String, f64, String)> = resistors.iter().filter(|r| r.2 < merge_below_ohm).collect();
+    small.sort_by(|a, b| (a.0.as_str(), a.1.as_str()).cmp(&(b.0.as_str(), b.1.as_str())));
+    for (a, b, _, _) in small {
+        let (ra, rb) = (root(&parent, a), root(&parent, b));
+        if ra == rb || (is_pin(&ra) && is_pin(&rb)) {
+            continue;
+        }
+        // The pin, else the smaller name, names the merged node.
+        let (keep, gone) = if is_pin(&ra) || (!is_pin(&rb) && ra < rb) { (ra, rb) } else { (rb, ra) };
+        parent.insert(gone, keep.clone());
+        parent.insert(keep.clone(), keep);
+    }
+    let mut out = header + "\n";
+    for w in &devices {
+        // Nodes run up to the model name, the last word before the first `key=value`.
+        let params = w.iter().position(|t| t.contains('=')).unwrap_or(w.len());
+        let model = params.saturating_sub(1);
+        let mut line: Vec<String> = vec![w[0].clone()];
+        line.extend(w[1..model].iter().map(|n| root(&parent, n)));
+        line.extend(w[model..].iter().cloned());
+        out += &line.join(" ");
+        out += "\n";
+    }
+    let mut kept: Vec<(String, String, String)> = resistors
+        .iter()
+        .filter_map(|(a, b, _, text)| {
+            let (a, b) = (root(&parent, a), root(&parent, b));
+            (a != b).then(|| if a <= b { (a, b, text.clone()) } else { (b, a, text.clone()) })
+        })
+        .collect();
+    kept.sort();
+    for (i, (a, b, v)) in kept.iter().enumerate() {
+        out += &format!("R{i} {a} {b} {v}\n");
+    }
+    let mut summed: BTreeMap<(String, String), f64> = BTreeMap::new();
+    for (a, b, f) in &caps {
+        let (a, b) = (root(&parent, a), root(&parent, b));
+        if a != b {
+            *summed.entry(if a <= b { (a, b) } else { (b, a) }).or_default() += f;
+        }
+    }
+    for (i, ((a, b), f)) in summed.iter().enumerate() {
+        // In fF to 1e-7 fF, past the five digits Magic writes: a sum reads as its terms do.
+        out += &format!("C{i} {a} {b} {}f\n", (f * 1e22).round() / 1e7);
     }
     out += ".ends\n";
     Ok(out)

@@ -644,6 +644,7 @@ fn one(dir: &Path, args: &DatasheetArgs) -> Result<()> {
             gds: out.join(format!("{}.gds", view.short)),
             lvs_spice: PathBuf::new(),
             pex_spice: PathBuf::new(),
+            rc_spice: PathBuf::new(),
             charz_netlist: PathBuf::new(),
             complement_netlist: None,
             lef,

@@ -129,6 +129,80 @@ mod tests {
         assert_eq!((c[1].pin.as_str(), c[1].of.as_str()), ("EN_B", "EN"));
     }
 
+    const RC: &str = ".subckt c A Y VGND\nX0 Y.t0 A.t0 VGND.t0 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nR0 Y.t0 Y.n1 0.5\nR1 Y.n1 Y 2\nR2 A A.t0 150\nR3 VGND.t0 VGND 0.99\nC0 Y.n1 A 0.1f\nC1 A Y.t0 0.2f\nC2 Y.t0 Y.n1 0.3f\n.ends\n";
+
+    #[test]
+    fn rc_netlist_merges_resistors_below_the_limit_and_names_nodes_after_pins() {
+        let r = cell::rc_netlist(RC, "c", 1.0).unwrap();
+        // 0.5 and 0.99 ohm merged (Y.t0 into Y.n1, VGND.t0 into VGND); 2 and 150 ohm kept;
+        // the two capacitors to A on one node summed; the one across the merged pair dropped.
+        assert_eq!(
+            r,
+            ".subckt c A Y VGND\nX0 Y.n1 A.t0 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nR0 A A.t0 150\nR1 Y Y.n1 2\nC0 A Y.n1 0.3f\n.ends\n"
+        );
+        // Just past the limit (1.0 ohm is not below 1.0): the 0.99 ohm resistor merges, and at
+        // a limit of 0.99 it stays.
+        let kept = cell::rc_netlist(RC, "c", 0.99).unwrap();
+        assert!(kept.contains("VGND VGND.t0 0.99"), "{kept}");
+        assert!(kept.contains("X0 Y.n1 A.t0 VGND.t0 VGND "), "{kept}");
+        // No limit: every resistor and capacitor stays, in canonical order.
+        let all = cell::rc_netlist(RC, "c", 0.0).unwrap();
+        assert_eq!(all.matches("\nR").count(), 4, "{all}");
+        assert_eq!(all.matches("\nC").count(), 3, "{all}");
+    }
+
+    #[test]
+    fn rc_netlist_is_the_same_whatever_order_magic_wrote() {
+        let mut lines: Vec<&str> = RC.lines().collect();
+        let body = lines.len() - 1;
+        lines[2..body].reverse();
+        let reversed = lines.join("\n") + "\n";
+        // Terminals swapped on every two-terminal element too.
+        let swapped: String = RC
+            .lines()
+            .map(|l| {
+                let w: Vec<&str> = l.split_whitespace().collect();
+                if w.len() == 4 && (w[0].starts_with('R') || w[0].starts_with('C')) {
+                    format!("{} {} {} {}\n", w[0], w[2], w[1], w[3])
+                } else {
+                    format!("{l}\n")
+                }
+            })
+            .collect();
+        for limit in [0.0, 1.0, 10.0] {
+            let a = cell::rc_netlist(RC, "c", limit).unwrap();
+            assert_eq!(a, cell::rc_netlist(&reversed, "c", limit).unwrap());
+            assert_eq!(a, cell::rc_netlist(&swapped, "c", limit).unwrap());
+        }
+    }
+
+    #[test]
+    fn rc_netlist_never_makes_two_pins_one() {
+        let t = ".subckt c A Y\nR0 A Y 0.1\nR1 Y Y.n1 0.1\nC0 Y.n1 A 1f\n.ends\n";
+        let r = cell::rc_netlist(t, "c", 1.0).unwrap();
+        assert_eq!(r, ".subckt c A Y\nR0 A Y 0.1\nC0 A Y 1f\n.ends\n");
+    }
+
+    #[test]
+    fn rc_netlist_rejects_a_line_it_cannot_read() {
+        for bad in ["R0 A Y", "C0 A Y 1q", "L0 A Y 1n", "R0 A Y 1 tc=1"] {
+            let t = format!(".subckt c A Y\n{bad}\n.ends\n");
+            let e = cell::rc_netlist(&t, "c", 1.0).unwrap_err();
+            assert!(format!("{e:#}").contains("subckt c"), "{bad}: {e:#}");
+        }
+    }
+
+    #[test]
+    fn nodes_of_the_rc_netlist_belong_to_their_net() {
+        use crate::charz::netlist::net_of;
+        assert_eq!(net_of("COUT.t2"), "COUT");
+        assert_eq!(net_of("a_77_239#.n12"), "a_77_239#");
+        assert_eq!(net_of("COUT"), "COUT");
+        assert_eq!(net_of("X.t"), "X.t");
+        assert_eq!(net_of("X.tx1"), "X.tx1");
+        assert_eq!(net_of(".t1"), ".t1");
+    }
+
     #[test]
     fn canonical_netlist_orders_capacitors() {
         let a = ".subckt c A Y VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 Y A 0.1f\nC1 VGND Y 0.2f\n.ends\n";
