@@ -9,7 +9,8 @@
 //! sensitizing side state, the sense over all of them) followed by one group per side state
 //! with `when`/`sdf_cond` and that state's measured sense and tables. Limits are derived
 //! from the tables: no output transition within (input slew <= the input's max_transition,
-//! load <= the output's max_capacitance) exceeds [`MAX_TRANSITION_NS`].
+//! load <= the output's max_capacitance) exceeds [`LIMIT_TRANSITION_NS`], 98 % of the
+//! max_transition written.
 use super::arcs::Edge;
 use super::corner::Corner;
 use super::deck::{DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW};
@@ -254,19 +255,32 @@ pub fn library_header(
 /// The largest slew we promise: on input pins (the table's slew range) and on output pins.
 pub const MAX_TRANSITION_NS: f64 = SLEW_RANGE_NS.1;
 
+/// The share of [`MAX_TRANSITION_NS`] kept free when the limits are derived from the tables:
+/// an input's max_transition and an output's max_capacitance are where the tables reach
+/// [`LIMIT_TRANSITION_NS`], 98 % of it. Between index points a table is interpolated, and a
+/// re-simulation at limits derived at the full 1.5 ns landed up to 0.6 % above it (fa16_1 A->COUT
+/// at ss, the pass output following its input's slew; docs/liberty.md).
+pub const LIMIT_MARGIN: f64 = 0.02;
+/// The output transition the limits are derived at.
+pub const LIMIT_TRANSITION_NS: f64 = MAX_TRANSITION_NS * (1.0 - LIMIT_MARGIN);
+
 /// The largest input slew `input` accepts: [`MAX_TRANSITION_NS`], unless some output follows
 /// that input so closely (a pass gate) that at that slew the output's transition exceeds
-/// [`MAX_TRANSITION_NS`] even at the smallest load; then the slew where that output's table
-/// crosses the limit along its diagonal, which leaves the output a load range to drive.
-/// A table whose transition falls with load (ha_1's COUT, passed from A) may never cross
-/// the diagonal; its slew is then capped where the smallest load crosses the limit.
+/// [`LIMIT_TRANSITION_NS`] even at the smallest load; then the slew where that output's table
+/// crosses the limit along its diagonal, or the smaller slew at which the table at some load up to
+/// the diagonal's reaches it, which leaves the output every load up to the diagonal's to drive.
+/// A table whose transition falls with load (ha_1's COUT, passed from A) may never cross the
+/// diagonal; its slew is then capped where the first of its loads reaches the limit, so that the
+/// output keeps its whole load range (capped at the smallest load alone, a load just above it was
+/// past the limit at that slew and COUT's max_capacitance fell to 0.0006 pF at tt).
 /// The limit holds for the tables as simulated and as printed (rounded), since a reader
 /// checks it against the printed ones (fa16_1's A at tt -40 C: 1.4269 from the simulated
 /// table left 1.50003 ns in the printed one).
 pub fn input_max_transition_ns(c: &CellCharacterization, input: &str) -> f64 {
+    let limit = LIMIT_TRANSITION_NS;
     let limit_of = |t: &Table| {
-        if t.interpolate(MAX_TRANSITION_NS, t.index_2[0]) > MAX_TRANSITION_NS {
-            t.diagonal_limit(MAX_TRANSITION_NS).0.min(t.slew_limit_at(MAX_TRANSITION_NS, t.index_2[0]))
+        if t.interpolate(MAX_TRANSITION_NS, t.index_2[0]) > limit {
+            t.pass_slew_limit(limit)
         } else {
             MAX_TRANSITION_NS
         }
@@ -278,7 +292,7 @@ pub fn input_max_transition_ns(c: &CellCharacterization, input: &str) -> f64 {
 }
 
 /// The largest load on `output` at which no arc's output transition exceeds
-/// [`MAX_TRANSITION_NS`] for any input slew up to its input's [`input_max_transition_ns`];
+/// [`LIMIT_TRANSITION_NS`] for any input slew up to its input's [`input_max_transition_ns`];
 /// the largest table load for an output without arcs (a pass gate characterized without
 /// tables, whose transition depends on its driver).
 pub fn max_capacitance_pf(c: &CellCharacterization, output: &str) -> f64 {
@@ -289,7 +303,7 @@ pub fn max_capacitance_pf(c: &CellCharacterization, output: &str) -> f64 {
         .flat_map(|a| {
             let max_slew = input_max_transition_ns(c, &a.input);
             [&a.rise_transition, &a.fall_transition]
-                .map(|t| as_printed(t).load_limit(MAX_TRANSITION_NS, max_slew))
+                .map(|t| as_printed(t).load_limit(LIMIT_TRANSITION_NS, max_slew))
         })
         .fold(largest, f64::min);
     floor_significant(limit)

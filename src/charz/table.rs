@@ -137,6 +137,20 @@ impl Table {
         low
     }
 
+    /// The largest slew at which the table stays within `limit` at every load up to the
+    /// diagonal's ([`Table::diagonal_limit`]): the diagonal's slew, or the smallest slew at which
+    /// one of those loads reaches the limit ([`Table::slew_limit_at`]), whichever is smaller.
+    pub fn pass_slew_limit(&self, limit: f64) -> f64 {
+        let (slew, load) = self.diagonal_limit(limit);
+        self.index_2
+            .iter()
+            .copied()
+            .filter(|l| *l < load)
+            .chain([load])
+            .map(|l| self.slew_limit_at(limit, l))
+            .fold(slew, f64::min)
+    }
+
     /// The point (slew, load) where the table first exceeds `limit` walking the table's
     /// diagonal (slew and load each at the same fraction of their geometric index), or the
     /// last index point if it never does: an even split of the limit between the two axes.
@@ -200,5 +214,39 @@ mod tests {
         let slew = t.slew_limit_at(1.5, t.index_2[0]);
         assert!((slew - (0.5 + (1.5 - 0.5) / (1.6 - 0.5) * 1.0)).abs() < 1e-9, "{slew}");
         assert!(t.interpolate(slew, t.index_2[0]) <= 1.5 + 1e-12);
+    }
+
+    /// ha_1's COUT at tt: at the largest slew the second load's transition is above the
+    /// smallest's, so capping the slew where the smallest load reaches the limit left the second
+    /// past it.
+    fn second_load_crosses_first() -> Table {
+        Table {
+            index_1: vec![0.01, 0.5, 1.5],
+            index_2: vec![0.0005, 0.01, 0.18],
+            values: vec![vec![0.02, 0.1, 0.8], vec![0.5, 0.5, 0.8], vec![1.6, 1.7, 1.3]],
+        }
+    }
+
+    #[test]
+    fn a_pass_outputs_slew_limit_is_the_first_of_its_loads_to_reach_the_limit() {
+        // Either load may be the first to reach the limit: the smaller slew is kept both ways.
+        for (t, first) in [(pass_through(), 0), (second_load_crosses_first(), 1)] {
+            let slew = t.pass_slew_limit(1.5);
+            let expected = t.slew_limit_at(1.5, t.index_2[first]);
+            assert!((slew - expected).abs() < 1e-12, "{slew} against the load {first}'s {expected}");
+            for &load in &t.index_2 {
+                assert!(t.interpolate(slew, load) <= 1.5 + 1e-9, "load {load} at slew {slew}: {}", t.interpolate(slew, load));
+            }
+            // At that slew every load of the table stays within the limit.
+            assert_eq!(t.load_limit(1.5, slew), 0.18);
+        }
+        // A table rising with load (an ordinary output): the diagonal's slew is kept.
+        let ordinary = Table {
+            index_1: vec![0.01, 0.5, 1.5],
+            index_2: vec![0.0005, 0.01, 0.18],
+            values: vec![vec![0.02, 0.2, 2.0], vec![0.3, 0.5, 2.2], vec![1.2, 1.4, 2.6]],
+        };
+        let (diagonal, _) = ordinary.diagonal_limit(1.5);
+        assert_eq!(ordinary.pass_slew_limit(1.5), diagonal);
     }
 }

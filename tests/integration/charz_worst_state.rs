@@ -1,24 +1,25 @@
-//! Regression cases of issue 25 that hold on the C-only extraction the Liberty files are
-//! characterized on (views_support::prepared, the same extraction): each committed value against
-//! a simulation of this module's own, its deck and its measurement written here and sharing
-//! nothing with the characterizer but the kit's models (`models::spice_models`).
+//! Regression cases of issue 25 on Magic's R+C extraction, the netlist the Liberty files are
+//! characterized on (`<cell>.rc.spice` as Magic writes it, from views_support::prepared): each
+//! committed value against a simulation of this module's own, its deck and its measurement
+//! written here and sharing nothing with the characterizer but the kit's models
+//! (`models::spice_models`).
 //!
 //! - The capacitance of a complement input (tgmaj_1 HN, cplsum_1 HN, always driven as the
 //!   complement of H): the charge its source delivers over one edge, H driven as its exact
 //!   complement, in every state of the other inputs; the library's rise and fall capacitance must
-//!   be the worst state's. Before this case the characterizer measured such a pin, which starts no
-//!   arc, in the first state only: tgmaj_1 HN in A=0, CIN=0 (0.00144 pF at tt; A=0, CIN=1 gives
-//!   0.00202 pF), cplsum_1 HN in CIN=0 (0.00057 pF; CIN=1 gives 0.00099 pF), the least state.
+//!   be the worst state's. The characterizer once measured such a pin, which starts no arc, in
+//!   the first state only: tgmaj_1 HN in A=0, CIN=0 (0.00144 pF at tt on the C-only extraction;
+//!   A=0, CIN=1 gave 0.00202 pF), cplsum_1 HN in CIN=0 (0.00057 pF; CIN=1 gave 0.00099 pF), the
+//!   least state.
 //!
 //! - A delay measured at the output's last crossing of half the supply, not a glitch's first:
-//!   ha_1 A->COUT falling with B high at the smallest slew and the second load, where COUT dips
-//!   through the threshold and turns back before it falls (the first crossing gave 0.033 ns at
-//!   tt, the edge comes at 0.134 ns), from a waveform this module reads itself.
+//!   ha_1 A->COUT falling with B high at the smallest slew and the two smallest loads, at tt and
+//!   ss, where COUT dips through the threshold before it falls, from a waveform this module
+//!   reads itself.
 //!
 //! The limit is 10 %, the specification's for an arc re-simulated against its table (section
-//! 10.7), taken here for the other kinds of table entry; the worst state's capacitance is 2.1
-//! times the least's (tgmaj_1) and 1.7 times (cplsum_1), so a least state cannot pass for the
-//! worst. Run on the files before this case, both tests failed, as quoted above.
+//! 10.7), taken here for the other kinds of table entry; the worst state's capacitance is about
+//! twice the least's, so a least state cannot pass for the worst.
 use crate::views_support::prepared;
 use gatelabs::charz::corner::Corner;
 use gatelabs::views::datasheet_corners;
@@ -108,7 +109,7 @@ fn a_complement_inputs_capacitance_is_its_worst_states() {
     let mut problems = Vec::new();
     for (short, outputs) in [("tgmaj_1", &["COUT"][..]), ("cplsum_1", &["S"][..])] {
         let cell = prepared().cells.iter().find(|c| c.view.short == short).unwrap_or_else(|| panic!("{short} is not prepared"));
-        let text = std::fs::read_to_string(&cell.pex_spice).unwrap();
+        let text = std::fs::read_to_string(&cell.rc_spice).unwrap();
         let pins = gatelabs::signoff::extract::subckt_pins(&text, &cell.view.name).unwrap();
         let others: Vec<String> = pins.iter().filter(|p| !["H", "HN", "VPWR", "VGND", "VPB", "VNB"].contains(&p.as_str()) && !outputs.contains(&p.as_str())).cloned().collect();
         for corner in datasheet_corners() {
@@ -121,7 +122,7 @@ fn a_complement_inputs_capacitance_is_its_worst_states() {
                     .map(|held| {
                         let label: Vec<String> = held.iter().map(|(n, v)| format!("{n}{}", *v as u8)).collect();
                         let dir = out.join(format!("{short}_{}_{kind}_{}", corner.name(), label.join("_")));
-                        let q = edge_charge(&cell.pex_spice, &cell.view.name, &pins, outputs, "HN", "H", held, rising, slew, 0.0005, &corner, &dir);
+                        let q = edge_charge(&cell.rc_spice, &cell.view.name, &pins, outputs, "HN", "H", held, rising, slew, 0.0005, &corner, &dir);
                         (label.join(" "), q.abs() / corner.supply_volts * 1e12)
                     })
                     .collect();
@@ -189,47 +190,53 @@ fn crossings(wave: &str, level: f64, falling: bool) -> (f64, f64) {
 #[test]
 fn a_delay_is_measured_at_the_outputs_last_crossing() {
     // ha_1 A->COUT falling with B high: COUT dips through half the supply, turns back up, and
-    // falls for good some 100 ps later (at the smallest slew and the second load, tt).
+    // falls for good later (at the smallest slew and the smallest loads).
     let out = root().join("build/test/charz_last_crossing");
     let _ = std::fs::remove_dir_all(&out);
     let cell = prepared().cells.iter().find(|c| c.view.short == "ha_1").expect("ha_1 is prepared");
-    let text = std::fs::read_to_string(&cell.pex_spice).unwrap();
+    let text = std::fs::read_to_string(&cell.rc_spice).unwrap();
     let pins = gatelabs::signoff::extract::subckt_pins(&text, &cell.view.name).unwrap();
-    let corner = Corner::typical();
-    let lib_path = root().join(format!("cells/ha_1/ha_1__{}.lib", corner.name()));
-    let lib = std::fs::read_to_string(&lib_path).unwrap();
-    let (slews, loads, row) = library_table_row(&lib, "COUT", "A", "cell_fall", 0);
-    let (slew, load, library) = (slews[0], loads[1], row[1]);
-    let vdd = corner.supply_volts;
-    let dir = out.join("deck");
-    std::fs::create_dir_all(&dir).unwrap();
-    gatelabs::models::write_spiceinit(&dir).unwrap();
-    let ramp = slew / 0.6 * 1e-9;
-    let nodes = cell_nodes(&pins);
-    let deck = format!(
-        "* independent delay of ha_1 A->COUT falling\n{}.include {}\n.temp {}\nvsupply vpwr 0 {vdd}\nvground vgnd 0 0\n\
-         va n_A 0 pwl(0 {vdd} 1e-10 {vdd} {} 0)\nvb n_B 0 {vdd}\ncload_cout n_COUT 0 {load}p\ncload_sum n_SUM 0 {}p\nxcell {} {}\n\
-         .control\ntran 1e-13 2e-9\nwrdata wave.txt v(n_A) v(n_COUT)\nquit\n.endc\n.end\n",
-        gatelabs::models::spice_models(&corner),
-        cell.pex_spice.display(),
-        corner.temperature_c,
-        1e-10 + ramp,
-        loads[0],
-        nodes.join(" "),
-        cell.view.name
-    );
-    std::fs::write(dir.join("deck.sp"), deck).unwrap();
-    let run = gatelabs::tool::run("ngspice", &["-b", "deck.sp"], &dir).unwrap();
-    std::fs::write(dir.join("ngspice.log"), run.text()).unwrap();
-    let wave = std::fs::read_to_string(dir.join("wave.txt")).unwrap_or_else(|_| panic!("ngspice wrote no waveform:\n{}", run.text()));
-    let (input, output) = crossings(&wave, vdd / 2.0, true);
-    let simulated = (output - input) * 1e9;
-    println!("ha_1 A->COUT cell_fall at slew {slew} ns, load {load} pF: library {library} ns, simulated {simulated:.5} ns");
-    assert!(
-        (library - simulated).abs() <= 0.10 * simulated,
-        "{}: ha_1 A->COUT cell_fall at [0][1] is {library} ns, the simulated delay to COUT's last crossing {simulated:.5} ns",
-        lib_path.display()
-    );
+    let mut problems = Vec::new();
+    for corner in datasheet_corners() {
+        let lib_path = root().join(format!("cells/ha_1/ha_1__{}.lib", corner.name()));
+        let lib = std::fs::read_to_string(&lib_path).unwrap();
+        let (slews, loads, row) = library_table_row(&lib, "COUT", "A", "cell_fall", 0);
+        for column in [0, 1] {
+            let (slew, load, library) = (slews[0], loads[column], row[column]);
+            let vdd = corner.supply_volts;
+            let dir = out.join(format!("{}_{column}", corner.name()));
+            std::fs::create_dir_all(&dir).unwrap();
+            gatelabs::models::write_spiceinit(&dir).unwrap();
+            let ramp = slew / 0.6 * 1e-9;
+            let nodes = cell_nodes(&pins);
+            let deck = format!(
+                "* independent delay of ha_1 A->COUT falling\n{}.include {}\n.temp {}\nvsupply vpwr 0 {vdd}\nvground vgnd 0 0\n\
+                 va n_A 0 pwl(0 {vdd} 1e-10 {vdd} {} 0)\nvb n_B 0 {vdd}\ncload_cout n_COUT 0 {load}p\ncload_sum n_SUM 0 {}p\nxcell {} {}\n\
+                 .control\ntran 1e-13 3e-9\nwrdata wave.txt v(n_A) v(n_COUT)\nquit\n.endc\n.end\n",
+                gatelabs::models::spice_models(&corner),
+                cell.rc_spice.display(),
+                corner.temperature_c,
+                1e-10 + ramp,
+                loads[0],
+                nodes.join(" "),
+                cell.view.name
+            );
+            std::fs::write(dir.join("deck.sp"), deck).unwrap();
+            let run = gatelabs::tool::run("ngspice", &["-b", "deck.sp"], &dir).unwrap();
+            std::fs::write(dir.join("ngspice.log"), run.text()).unwrap();
+            let wave = std::fs::read_to_string(dir.join("wave.txt")).unwrap_or_else(|_| panic!("ngspice wrote no waveform:\n{}", run.text()));
+            let (input, output) = crossings(&wave, vdd / 2.0, true);
+            let simulated = (output - input) * 1e9;
+            println!("ha_1 {} A->COUT cell_fall [0][{column}] at slew {slew} ns, load {load} pF: library {library} ns, simulated {simulated:.5} ns", corner.name());
+            if (library - simulated).abs() > 0.10 * simulated {
+                problems.push(format!(
+                    "{}: ha_1 A->COUT cell_fall at [0][{column}] is {library} ns, the simulated delay to COUT's last crossing {simulated:.5} ns",
+                    lib_path.display()
+                ));
+            }
+        }
+    }
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
 }
 
 #[test]

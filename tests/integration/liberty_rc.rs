@@ -1,0 +1,491 @@
+//! The committed Liberty files against simulations of this module's own on Magic's R+C
+//! extraction (`<cell>.rc.spice` as Magic writes it, from views_support::prepared): the deck,
+//! the waveform and every measurement are written here and share nothing with the characterizer
+//! but the kit's models (`models::spice_models`) and the Liberty reader.
+//!
+//! - Every output at its max_capacitance, driven from each input at that input's max_transition,
+//!   stays within its max_transition: in each arc the side state whose table is the largest at
+//!   the tables' last slew and load (read from the state arcs), for the output's rising and its
+//!   falling edge, at tt and ss. The limit is the library's own promise (max_transition, 1.5 ns);
+//!   the 20-80 % transition is read from the waveform at the output's last crossings.
+//! - xnx8_1 B->X fall_power at index [3][3], the worst of its side states, against the supply
+//!   energy of a simulation less half of its loads' C V^2 (the library's convention), within
+//!   10 %, the specification's limit for an arc re-simulated against its table (section 10.7),
+//!   taken here for an energy entry.
+//!
+//! Outputs without timing arcs (tg_1's pass output) promise no transition and are listed, not
+//! checked. A level shifter's VDDL is tied to VPWR, as its committed library is characterized.
+use crate::views_support::prepared;
+use gatelabs::charz::corner::Corner;
+use gatelabs::charz::liberty_reader::Group;
+use gatelabs::views::datasheet_corners;
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// Pins driven as the complement of another (the cells' Verilog models say so); the test fails
+/// on an input without arcs that is not listed here.
+const COMPLEMENTS: [(&str, &str, &str); 3] = [("tgmaj_1", "HN", "H"), ("cplsum_1", "HN", "H"), ("tg_1", "EN_B", "EN")];
+
+/// One transient: `ramp` (pin, rising, slew ns) from 0.1 ns, `held` pins at their levels,
+/// complements driven as such, `loads` (pin, pF) on the outputs. Returns the waveform as rows
+/// of (t, v(ramp pin), v(output) for each of `watch`..., supply current).
+struct Edge<'a> {
+    netlist: &'a Path,
+    cell: &'a str,
+    pins: &'a [String],
+    corner: &'a Corner,
+    ramp: (&'a str, bool, f64),
+    held: &'a BTreeMap<String, bool>,
+    complements: &'a [(String, String)],
+    loads: &'a BTreeMap<String, f64>,
+    stop_ns: f64,
+    step_ps: f64,
+}
+
+struct Wave {
+    /// (t s, v(input), v(output)...) rows.
+    rows: Vec<Vec<f64>>,
+    /// Charge the supply delivered from the ramp's start to the end, C.
+    supply_charge: f64,
+}
+
+fn simulate(e: &Edge, watch: &[&str], dir: &Path) -> Wave {
+    std::fs::create_dir_all(dir).unwrap();
+    gatelabs::models::write_spiceinit(dir).unwrap();
+    let vdd = e.corner.supply_volts;
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    // The 20-80 % slew of a linear ramp is 60 % of its length.
+    let ramp_s = e.ramp.2 / 0.6 * 1e-9;
+    let wave = |rising: bool| {
+        let (a, b) = (level(!rising), level(rising));
+        format!("pwl(0 {a} 1e-10 {a} {:e} {b})", 1e-10 + ramp_s)
+    };
+    let mut d = format!("* independent edge of {} at {}\n", e.cell, e.corner.name());
+    d.push_str(&gatelabs::models::spice_models(e.corner));
+    writeln!(d, ".include {}\n.temp {}\n.option reltol=1e-4", e.netlist.display(), e.corner.temperature_c).unwrap();
+    writeln!(d, "vsupply vpwr 0 {vdd}\nvground vgnd 0 0").unwrap();
+    writeln!(d, "vramp n_{} 0 {}", e.ramp.0, wave(e.ramp.1)).unwrap();
+    for (pin, high) in e.held {
+        writeln!(d, "vheld_{pin} n_{pin} 0 {}", level(*high)).unwrap();
+    }
+    for (pin, of) in e.complements {
+        let text = if of == e.ramp.0 {
+            wave(!e.ramp.1)
+        } else {
+            format!("{}", level(!e.held.get(of).copied().unwrap_or_else(|| panic!("{}: {pin} is the complement of {of}, which is neither ramped nor held", e.cell))))
+        };
+        writeln!(d, "vcomp_{pin} n_{pin} 0 {text}").unwrap();
+    }
+    for (pin, pf) in e.loads {
+        writeln!(d, "cload_{pin} n_{pin} 0 {pf}p").unwrap();
+    }
+    let nodes: Vec<String> = e
+        .pins
+        .iter()
+        .map(|p| match p.as_str() {
+            "VPWR" | "VPB" | "VDDL" => "vpwr".to_string(),
+            "VGND" | "VNB" => "vgnd".to_string(),
+            other => format!("n_{other}"),
+        })
+        .collect();
+    writeln!(d, "xcell {} {}", nodes.join(" "), e.cell).unwrap();
+    let vectors: Vec<String> = std::iter::once(format!("v(n_{})", e.ramp.0))
+        .chain(watch.iter().map(|o| format!("v(n_{o})")))
+        .chain(std::iter::once("i(vsupply)".to_string()))
+        .collect();
+    writeln!(
+        d,
+        ".control\nset wr_singlescale\ntran {}p {}n\nwrdata wave.txt {}\nquit\n.endc\n.end",
+        e.step_ps,
+        e.stop_ns,
+        vectors.join(" ")
+    )
+    .unwrap();
+    std::fs::write(dir.join("deck.sp"), d).unwrap();
+    let run = gatelabs::tool::run("ngspice", &["-b", "deck.sp"], dir).unwrap();
+    std::fs::write(dir.join("ngspice.log"), run.text()).unwrap();
+    let text = std::fs::read_to_string(dir.join("wave.txt")).unwrap_or_else(|_| panic!("ngspice wrote no waveform in {}:\n{}", dir.display(), run.text()));
+    let width = 2 + watch.len() + 1;
+    let rows: Vec<Vec<f64>> = text
+        .lines()
+        .map(|l| {
+            let v: Vec<f64> = l.split_whitespace().map(|x| x.parse().unwrap_or_else(|_| panic!("{}: not a number {x:?}", dir.display()))).collect();
+            assert_eq!(v.len(), width, "{}: a waveform line of {} numbers, not {width}: {l}", dir.display(), v.len());
+            v
+        })
+        .collect();
+    assert!(rows.len() > 10, "{}: {} waveform points", dir.display(), rows.len());
+    // The supply's current flows into its + terminal: the charge it delivers is -integral i.
+    let mut supply_charge = 0.0;
+    for pair in rows.windows(2) {
+        let (p, q) = (&pair[0], &pair[1]);
+        if p[0] >= 1e-10 {
+            supply_charge -= 0.5 * (p[width - 1] + q[width - 1]) * (q[0] - p[0]);
+        }
+    }
+    Wave { rows, supply_charge }
+}
+
+/// The time column `col` of `rows` crosses `level` the last time, going up or down.
+fn last_crossing(rows: &[Vec<f64>], col: usize, level: f64, rising: bool) -> Option<f64> {
+    let mut at = None;
+    for pair in rows.windows(2) {
+        let (p, q) = (&pair[0], &pair[1]);
+        let crossed = if rising { p[col] < level && q[col] >= level } else { p[col] > level && q[col] <= level };
+        if crossed {
+            at = Some(p[0] + (level - p[col]) * (q[0] - p[0]) / (q[col] - p[col]));
+        }
+    }
+    at
+}
+
+/// 20-80 % transition of column `col` at its last edge, seconds.
+fn transition(rows: &[Vec<f64>], col: usize, vdd: f64, rising: bool) -> Option<f64> {
+    let low = last_crossing(rows, col, 0.2 * vdd, rising)?;
+    let high = last_crossing(rows, col, 0.8 * vdd, rising)?;
+    Some((high - low).abs())
+}
+
+/// `!A&CIN&H` as pin levels.
+fn parse_when(when: &str) -> BTreeMap<String, bool> {
+    when.split('&')
+        .map(|t| {
+            let t = t.trim();
+            match t.strip_prefix('!') {
+                Some(p) => (p.to_string(), false),
+                None => (t.to_string(), true),
+            }
+        })
+        .collect()
+}
+
+fn numbers(values: &[String]) -> Vec<f64> {
+    values.iter().flat_map(|v| v.split(',')).map(|v| v.trim().parse::<f64>().unwrap()).collect()
+}
+
+fn table(group: &Group) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
+    let attr = |name: &str| group.attributes.iter().find(|(n, _)| n == name).map(|(_, v)| v.clone()).unwrap_or_else(|| panic!("table without {name}"));
+    let rows = attr("values").iter().map(|r| numbers(std::slice::from_ref(r))).collect();
+    (numbers(&attr("index_1")), numbers(&attr("index_2")), rows)
+}
+
+struct Cell {
+    short: String,
+    name: String,
+    netlist: PathBuf,
+    pins: Vec<String>,
+    complements: Vec<(String, String)>,
+}
+
+fn cell_group<'a>(lib: &'a Group, name: &'a str) -> &'a Group {
+    lib.named("cell", name).next().unwrap_or_else(|| panic!("no cell {name}"))
+}
+
+fn input_pins(cell: &Group) -> Vec<String> {
+    cell.children("pin").filter(|p| p.attribute("direction") == Some("input")).map(|p| p.args[0].clone()).collect()
+}
+
+#[test]
+fn every_output_at_its_max_capacitance_stays_within_max_transition() {
+    let out = root().join("build/test/liberty_rc_max_capacitance");
+    let _ = std::fs::remove_dir_all(&out);
+    let mut problems = Vec::new();
+    let mut checked = 0;
+    let mut unchecked = Vec::new();
+    for prepared_cell in &prepared().cells {
+        let short = prepared_cell.view.short.clone();
+        let text = std::fs::read_to_string(&prepared_cell.rc_spice).unwrap();
+        let pins = gatelabs::signoff::extract::subckt_pins(&text, &prepared_cell.view.name).unwrap();
+        for corner in datasheet_corners() {
+            let lib_path = root().join("cells").join(&short).join(format!("{short}__{}.lib", corner.name()));
+            let lib = Group::parse(&std::fs::read_to_string(&lib_path).unwrap_or_else(|e| panic!("{}: {e}", lib_path.display()))).unwrap();
+            let group = cell_group(&lib, &prepared_cell.view.name);
+            let complements: Vec<(String, String)> = COMPLEMENTS.iter().filter(|c| c.0 == short).map(|c| (c.1.to_string(), c.2.to_string())).collect();
+            let cell = Cell { short: short.clone(), name: prepared_cell.view.name.clone(), netlist: prepared_cell.rc_spice.clone(), pins: pins.clone(), complements };
+            for output in group.children("pin").filter(|p| p.attribute("direction") == Some("output")) {
+                let name = output.args[0].clone();
+                let max_cap: f64 = output.attribute("max_capacitance").unwrap_or_else(|| panic!("{}: {name} has no max_capacitance", lib_path.display())).parse().unwrap();
+                let max_tr: f64 = output.attribute("max_transition").unwrap_or_else(|| panic!("{}: {name} has no max_transition", lib_path.display())).parse().unwrap();
+                let arcs: Vec<&Group> = output.children("timing").filter(|t| t.attribute("when").is_none()).collect();
+                if arcs.is_empty() {
+                    unchecked.push(format!("{short} {} {name}", corner.name()));
+                    continue;
+                }
+                for arc in arcs {
+                    let related = arc.attribute("related_pin").unwrap().to_string();
+                    for (table_name, rising) in [("rise_transition", true), ("fall_transition", false)] {
+                        let dir = out.join(format!("{short}_{}_{related}_{name}_{table_name}", corner.name()));
+                        match at_max_capacitance(&cell, group, output, &related, table_name, rising, max_cap, &corner, &dir) {
+                            Ok((state, seconds)) => {
+                                checked += 1;
+                                let ns = seconds * 1e9;
+                                println!("{short} {} {related}->{name} {table_name} at max_capacitance {max_cap} pF, state {state}: {ns:.4} ns (max_transition {max_tr})", corner.name());
+                                if ns > max_tr {
+                                    problems.push(format!("{}: {related}->{name} {table_name} at max_capacitance {max_cap} pF and {related}'s max_transition, state {state}: {ns:.4} ns, past max_transition {max_tr} ns", lib_path.display()));
+                                }
+                            }
+                            Err(why) => problems.push(format!("{}: {related}->{name} {table_name}: {why}", lib_path.display())),
+                        }
+                    }
+                }
+            }
+            // An input without arcs must be a listed complement (driven, never ramped).
+            for input in input_pins(group) {
+                let starts_arcs = group.children("pin").flat_map(|p| p.children("timing")).any(|t| t.attribute("related_pin") == Some(input.as_str()));
+                if !starts_arcs && !cell.complements.iter().any(|(p, _)| *p == input) && short != "tg_1" {
+                    problems.push(format!("{}: input {input} starts no arc and is not a listed complement", lib_path.display()));
+                }
+            }
+        }
+    }
+    println!("{checked} edges checked; outputs without arcs, not checked: {unchecked:?}");
+    assert!(checked > 0, "no edge checked");
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
+}
+
+/// The side state of `related`->`output` whose `table_name` is the largest at the last slew and
+/// load, simulated at the input's max_transition and the output's max_capacitance: (state, the
+/// output's 20-80 % transition in seconds).
+#[allow(clippy::too_many_arguments)]
+fn at_max_capacitance(cell: &Cell, group: &Group, output: &Group, related: &str, table_name: &str, rising: bool, max_cap: f64, corner: &Corner, dir: &Path) -> Result<(String, f64), String> {
+    let name = output.args[0].clone();
+    let mut best: Option<(f64, String, String)> = None;
+    for state_arc in output.children("timing").filter(|t| t.attribute("related_pin") == Some(related) && t.attribute("when").is_some()) {
+        let Some(t) = state_arc.children(table_name).next() else { continue };
+        let (_, _, values) = table(t);
+        let corner_value = *values.last().and_then(|r| r.last()).ok_or("an empty table")?;
+        let when = state_arc.attribute("when").unwrap().to_string();
+        let sense = state_arc.attribute("timing_sense").ok_or(format!("state arc {when} without timing_sense"))?.to_string();
+        if best.as_ref().is_none_or(|b| corner_value > b.0) {
+            best = Some((corner_value, when, sense));
+        }
+    }
+    let (_, when, sense) = best.ok_or(format!("no state arc with a {table_name}"))?;
+    let input_rising = match sense.as_str() {
+        "positive_unate" => vec![rising],
+        "negative_unate" => vec![!rising],
+        _ => vec![true, false],
+    };
+    let input_group = group.named("pin", related).next().ok_or(format!("no pin {related}"))?;
+    let slew: f64 = input_group.attribute("max_transition").ok_or(format!("{related} has no max_transition"))?.parse().map_err(|e| format!("{e}"))?;
+    let mut held = parse_when(&when);
+    held.remove(related);
+    let smallest_load = {
+        let t = output.children("timing").next().and_then(|t| t.children(table_name).next()).ok_or("no table")?;
+        table(t).1[0]
+    };
+    let loads: BTreeMap<String, f64> = group
+        .children("pin")
+        .filter(|p| p.attribute("direction") == Some("output"))
+        .map(|p| (p.args[0].clone(), if p.args[0] == name { max_cap } else { smallest_load }))
+        .collect();
+    let vdd = corner.supply_volts;
+    let mut worst: Option<f64> = None;
+    for up in input_rising {
+        let stop_ns = 0.1 + slew / 0.6 + 8.0;
+        let edge = Edge {
+            netlist: &cell.netlist,
+            cell: &cell.name,
+            pins: &cell.pins,
+            corner,
+            ramp: (related, up, slew),
+            held: &held,
+            complements: &cell.complements,
+            loads: &loads,
+            stop_ns,
+            step_ps: 10.0,
+        };
+        let wave = simulate(&edge, &[name.as_str()], &dir.join(if up { "input_rise" } else { "input_fall" }));
+        let end = wave.rows.last().unwrap()[2];
+        let settled = if rising { end > 0.9 * vdd } else { end < 0.1 * vdd };
+        if !settled {
+            // A non-unate arc's other input edge moves the output the other way.
+            continue;
+        }
+        let t = transition(&wave.rows, 2, vdd, rising).ok_or(format!("{} state {when}: no 20-80 % edge of {name}", cell.short))?;
+        worst = Some(worst.map_or(t, |w: f64| w.max(t)));
+    }
+    worst.map(|t| (when.clone(), t)).ok_or(format!("state {when}: {name} never settles {}", if rising { "high" } else { "low" }))
+}
+
+#[test]
+fn xnx8_1_b_to_x_fall_power_is_the_resimulated_worst_state() {
+    let out = root().join("build/test/liberty_rc_energy");
+    let _ = std::fs::remove_dir_all(&out);
+    let prepared_cell = prepared().cells.iter().find(|c| c.view.short == "xnx8_1").expect("xnx8_1 is prepared");
+    let text = std::fs::read_to_string(&prepared_cell.rc_spice).unwrap();
+    let pins = gatelabs::signoff::extract::subckt_pins(&text, &prepared_cell.view.name).unwrap();
+    let mut problems = Vec::new();
+    for corner in datasheet_corners() {
+        let lib_path = root().join(format!("cells/xnx8_1/xnx8_1__{}.lib", corner.name()));
+        let lib = Group::parse(&std::fs::read_to_string(&lib_path).unwrap()).unwrap();
+        let group = cell_group(&lib, &prepared_cell.view.name);
+        let x = group.named("pin", "X").next().expect("pin X");
+        let power = x
+            .children("internal_power")
+            .find(|p| p.attribute("related_pin") == Some("B") && p.attribute("when").is_none())
+            .expect("a default internal_power group of B -> X");
+        let (slews, loads, values) = table(power.children("fall_power").next().expect("fall_power"));
+        let (slew, load, library) = (slews[3], loads[3], values[3][3]);
+        let states: Vec<String> = x
+            .children("timing")
+            .filter(|t| t.attribute("related_pin") == Some("B"))
+            .filter_map(|t| t.attribute("when").map(String::from))
+            .collect();
+        assert!(!states.is_empty(), "{}: no state arcs of B -> X", lib_path.display());
+        let vdd = corner.supply_volts;
+        let outputs: Vec<String> = group.children("pin").filter(|p| p.attribute("direction") == Some("output")).map(|p| p.args[0].clone()).collect();
+        let loads_map: BTreeMap<String, f64> = outputs.iter().map(|o| (o.clone(), if o == "X" { load } else { loads[0] })).collect();
+        let total_load: f64 = loads_map.values().sum();
+        let mut by_state = Vec::new();
+        for when in &states {
+            let mut held = parse_when(when);
+            held.remove("B");
+            for up in [true, false] {
+                let edge = Edge {
+                    netlist: &prepared_cell.rc_spice,
+                    cell: &prepared_cell.view.name,
+                    pins: &pins,
+                    corner: &corner,
+                    ramp: ("B", up, slew),
+                    held: &held,
+                    complements: &[],
+                    loads: &loads_map,
+                    stop_ns: 0.1 + slew / 0.6 + 4.0,
+                    step_ps: 2.0,
+                };
+                let wave = simulate(&edge, &["X"], &out.join(format!("{}_{}_{}", corner.name(), when.replace(['&', '!'], "_"), if up { "rise" } else { "fall" })));
+                let (start, end) = (wave.rows[0][2], wave.rows.last().unwrap()[2]);
+                if start > 0.5 * vdd && end < 0.5 * vdd {
+                    let pj = wave.supply_charge * vdd * 1e12 - 0.5 * total_load * vdd * vdd;
+                    by_state.push((format!("{when}, B {}", if up { "rising" } else { "falling" }), pj));
+                }
+            }
+        }
+        let (state, worst) = by_state.iter().cloned().fold((String::new(), f64::MIN), |a, b| if b.1 > a.1 { b } else { a });
+        println!("xnx8_1 {} B->X fall_power [3][3]: library {library} pJ, worst state {state} {worst:.6} pJ, every state {by_state:?}", corner.name());
+        assert!(!by_state.is_empty(), "{}: no state of B makes X fall", lib_path.display());
+        if (library - worst).abs() > 0.10 * worst.abs() {
+            problems.push(format!("{}: B->X fall_power [3][3] (slew {slew} ns, load {load} pF) is {library} pJ, the re-simulated worst state's {worst:.6} pJ ({state})", lib_path.display()));
+        }
+    }
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
+}
+
+#[test]
+fn the_worst_of_unequal_energies_is_the_largest_either_way() {
+    // The fold above keeps the larger energy whichever comes first.
+    let pick = |v: &[(String, f64)]| v.iter().cloned().fold((String::new(), f64::MIN), |a, b| if b.1 > a.1 { b } else { a });
+    let a = vec![("s0".to_string(), -0.002), ("s1".to_string(), 0.004)];
+    let b: Vec<(String, f64)> = a.iter().rev().cloned().collect();
+    assert_eq!(pick(&a).0, "s1");
+    assert_eq!(pick(&b).0, "s1");
+}
+
+#[test]
+fn transitions_are_read_at_the_last_edge() {
+    // A glitch to 0.5 V, then the edge from 0.2 to 0.8 of 1 V between t = 3 and t = 4.
+    let rows = vec![vec![0.0, 0.0, 1.0, 0.0], vec![1.0, 0.0, 0.5, 0.0], vec![2.0, 0.0, 1.0, 0.0], vec![3.0, 0.0, 0.8, 0.0], vec![4.0, 0.0, 0.2, 0.0], vec![5.0, 0.0, 0.0, 0.0]];
+    let t = transition(&rows, 2, 1.0, false).unwrap();
+    assert!((t - 1.0).abs() < 1e-12, "{t}");
+    assert!(transition(&rows, 2, 1.0, true).is_none());
+}
+
+/// An output's max_capacitance at a corner under this share of its median over the nine corners
+/// is an artefact of how the limit is derived, not the cell's drive: the slowest corner
+/// (ss -40 C) drives about half of the median (0.50-0.55 for every output whose limit comes from
+/// its own drive, in the committed files of 2026-12-18), so a quarter leaves a factor of two for
+/// the drive to fall further.
+const MAX_CAPACITANCE_SHARE_OF_MEDIAN: f64 = 0.25;
+
+/// Rows of docs/unmet.md whose goal names `cell` `output` max_capacitance: the listed misses.
+fn listed_max_capacitance_misses() -> Vec<String> {
+    let text = std::fs::read_to_string(root().join("docs/unmet.md")).unwrap();
+    text.lines().filter(|l| l.starts_with("| ") && l.contains(" max_capacitance of the same order")).map(String::from).collect()
+}
+
+/// (cell, output, corner, value, median) of every output whose max_capacitance at a corner is
+/// under [`MAX_CAPACITANCE_SHARE_OF_MEDIAN`] of its median over the corners, from `libraries`:
+/// (cell, corner, Liberty text).
+fn max_capacitance_outliers(libraries: &[(String, String, String)]) -> Vec<(String, String, String, f64, f64)> {
+    let mut by_output: BTreeMap<(String, String), Vec<(String, f64)>> = BTreeMap::new();
+    for (cell, corner, text) in libraries {
+        let lib = Group::parse(text).unwrap_or_else(|e| panic!("{cell} {corner}: {e:#}"));
+        for group in lib.children("cell") {
+            for pin in group.children("pin").filter(|p| p.attribute("direction") == Some("output")) {
+                let value: f64 = pin.attribute("max_capacitance").unwrap_or_else(|| panic!("{cell} {corner} {}: no max_capacitance", pin.args[0])).parse().unwrap();
+                by_output.entry((cell.clone(), pin.args[0].clone())).or_default().push((corner.clone(), value));
+            }
+        }
+    }
+    let mut out = Vec::new();
+    for ((cell, output), values) in by_output {
+        let mut sorted: Vec<f64> = values.iter().map(|v| v.1).collect();
+        sorted.sort_by(f64::total_cmp);
+        let n = sorted.len();
+        let median = if n % 2 == 1 { sorted[n / 2] } else { 0.5 * (sorted[n / 2 - 1] + sorted[n / 2]) };
+        for (corner, value) in values {
+            if value < MAX_CAPACITANCE_SHARE_OF_MEDIAN * median {
+                out.push((cell.clone(), output.clone(), corner, value, median));
+            }
+        }
+    }
+    out
+}
+
+#[test]
+fn every_outputs_max_capacitance_is_of_the_same_order_at_every_corner() {
+    let corners = gatelabs::charz::corner::Corner::all();
+    let mut libraries = Vec::new();
+    for cell in &prepared().cells {
+        let short = &cell.view.short;
+        for corner in &corners {
+            let path = root().join("cells").join(short).join(format!("{short}__{}.lib", corner.name()));
+            let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+            libraries.push((short.clone(), corner.name(), text));
+        }
+    }
+    let outliers = max_capacitance_outliers(&libraries);
+    let listed = listed_max_capacitance_misses();
+    let mut problems = Vec::new();
+    for (cell, output, corner, value, median) in &outliers {
+        let row = listed.iter().find(|r| r.contains(&format!("| {cell} {output} max_capacitance")) && r.contains(corner.as_str()));
+        match row {
+            Some(_) => println!("listed miss: {cell} {output} max_capacitance {value} pF at {corner}, median {median} pF"),
+            None => problems.push(format!("{cell} {output} max_capacitance {value} pF at {corner} is under {MAX_CAPACITANCE_SHARE_OF_MEDIAN} of its median {median} pF over the nine corners, and docs/unmet.md has no row for it")),
+        }
+    }
+    // A row of the list whose miss is gone is stale.
+    for row in &listed {
+        if !outliers.iter().any(|(cell, output, corner, _, _)| row.contains(&format!("| {cell} {output} max_capacitance")) && row.contains(corner.as_str())) {
+            problems.push(format!("docs/unmet.md lists a max_capacitance miss that the committed files no longer show: {row}"));
+        }
+    }
+    assert!(problems.is_empty(), "{}", problems.join("\n"));
+}
+
+#[test]
+fn a_max_capacitance_far_under_its_median_is_an_outlier_and_one_at_the_share_is_not() {
+    let lib = |cap: f64| format!("library (l) {{ cell (c) {{ pin (Y) {{ direction : \"output\"; max_capacitance : {cap}; }} }} }}");
+    let corners = ["k1", "k2", "k3", "k4", "k5"];
+    // Median 0.1 pF: 0.0249 is just under a quarter of it, 0.025 is at it.
+    for (low, outlier) in [(0.0249, true), (0.025, false)] {
+        for at in [0, 4] {
+            let libraries: Vec<(String, String, String)> = corners
+                .iter()
+                .enumerate()
+                .map(|(i, k)| ("c".to_string(), k.to_string(), lib(if i == at { low } else { 0.1 })))
+                .collect();
+            let found = max_capacitance_outliers(&libraries);
+            assert_eq!(found.len(), outlier as usize, "{low} at corner {at}: {found:?}");
+            if outlier {
+                assert_eq!(found[0].2, corners[at]);
+            }
+        }
+    }
+}
