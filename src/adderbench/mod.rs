@@ -49,7 +49,7 @@ pub struct SweepPoint {
 
 impl SweepPoint {
     pub fn new(process: Process, temperature_c: f64, supply_volts: f64) -> SweepPoint {
-        SweepPoint { corner: Corner { process, temperature_c, supply_volts } }
+        SweepPoint { corner: Corner { process, temperature_c, supply_volts, low_volts: None } }
     }
 
     /// Kit-style name, e.g. `tt_n40C_1v00`.

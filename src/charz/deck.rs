@@ -12,10 +12,11 @@ use std::fmt::Write;
 
 /// Every input ramp starts this long after time zero.
 pub const RAMP_START_NS: f64 = 0.1;
-/// Slew thresholds (fractions of the supply), as in the kit's library header.
+/// Slew thresholds (fractions of the supply of the pin's domain), as in the kit's library header.
 pub const SLEW_LOW: f64 = 0.2;
 pub const SLEW_HIGH: f64 = 0.8;
-/// Delay threshold (fraction of the supply) on inputs and outputs.
+/// Delay threshold (fraction of the supply of the pin's domain) on inputs and outputs: a level
+/// shifter's input and output thresholds are at half of two different supplies.
 pub const DELAY_THRESHOLD: f64 = 0.5;
 /// The largest transient step is the stop time over this; ngspice's step control, made
 /// strict by [`ACCURACY_OPTIONS`], refines the edges. Measured on mux2i_1 against 2000
@@ -51,10 +52,14 @@ pub enum Quantity {
     Transition { output: String, edge: Edge },
     /// Charge delivered by the VPWR source from the ramp start to the end, coulombs.
     SupplyCharge,
+    /// Charge delivered by the low-supply (VDDL) source of a level shifter, likewise.
+    LowSupplyCharge,
     /// Charge delivered by an input's source from the ramp start to the end, coulombs.
     InputCharge { input: String },
     /// DC current delivered by the VPWR source, amperes (operating point only).
     SupplyCurrent,
+    /// DC current delivered by the low-supply (VDDL) source of a level shifter, likewise.
+    LowSupplyCurrent,
     /// Voltage of an output at a time, volts (transient only).
     Level { output: String, at_ns: f64 },
 }
@@ -132,7 +137,8 @@ fn load_cap(pin: &str) -> String {
     format!("cload_{pin}").to_lowercase()
 }
 
-/// PULSE parameters `[v1 v2 td tr tf pw per]` (seconds) for a drive.
+/// PULSE parameters `[v1 v2 td tr tf pw per]` (seconds) for a drive of a pin whose domain's
+/// supply is `vdd`.
 fn pulse(drive: Drive, vdd: f64) -> String {
     let (v1, v2, ramp_s) = match drive {
         Drive::Level(high) => {
@@ -153,9 +159,9 @@ fn pulse(drive: Drive, vdd: f64) -> String {
     )
 }
 
-/// The `meas` (or `let`) line computing `m` into vector `vector`.
-fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
-    let at = |frac: f64| frac * vdd;
+/// The `meas` (or `let`) line computing `m` into vector `vector`; `volts` gives the supply of
+/// a pin's domain, which its thresholds are fractions of.
+fn measure_line(m: &Measure, vector: &str, volts: &dyn Fn(&str) -> f64) -> String {
     // The input makes one edge; the output's edge is its last crossing: an output that glitches
     // through a threshold first (ha_1's COUT dips to 0.71 V before it falls) has its first
     // crossing in the glitch, not in the edge.
@@ -171,10 +177,10 @@ fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
         } => format!(
             "meas tran {vector} trig v({}) val={} {} targ v({}) val={} {}",
             input_node(input),
-            at(DELAY_THRESHOLD),
+            DELAY_THRESHOLD * volts(input),
             cross(*input_edge),
             output_node(output),
-            at(DELAY_THRESHOLD),
+            DELAY_THRESHOLD * volts(output),
             last(*output_edge)
         ),
         Quantity::Transition { output, edge } => {
@@ -183,20 +189,23 @@ fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
                 Edge::Fall => (SLEW_HIGH, SLEW_LOW),
             };
             let node = output_node(output);
+            let vdd = volts(output);
             format!(
                 "meas tran {vector} trig v({node}) val={} {} targ v({node}) val={} {}",
-                at(first),
+                first * vdd,
                 last(*edge),
-                at(second),
+                second * vdd,
                 last(*edge)
             )
         }
         Quantity::SupplyCharge => format!("meas tran {vector} integ i(vpwr_source) from={from:e}"),
+        Quantity::LowSupplyCharge => format!("meas tran {vector} integ i(vddl_source) from={from:e}"),
         Quantity::InputCharge { input } => format!(
             "meas tran {vector} integ i({}) from={from:e}",
             source(input)
         ),
         Quantity::SupplyCurrent => format!("let {vector} = i(vpwr_source)"),
+        Quantity::LowSupplyCurrent => format!("let {vector} = i(vddl_source)"),
         Quantity::Level { output, at_ns } => format!(
             "meas tran {vector} find v({}) at={:e}",
             output_node(output),
@@ -205,9 +214,13 @@ fn measure_line(m: &Measure, vector: &str, vdd: f64) -> String {
     }
 }
 
-/// The whole deck for `sims` on `cell` at `corner`.
+/// The whole deck for `sims` on `cell` at `corner`. A level shifter's low supply pin has a
+/// source of its own at the corner's `low_volts`; each input swings to, and each output is
+/// measured against, the supply of its domain ([`CellSpec::pin_volts`]).
 pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> Result<String> {
+    spec.check_corner(corner)?;
     let vdd = corner.supply_volts;
+    let volts = |pin: &str| spec.pin_volts(pin, corner);
     let mut d = String::new();
     writeln!(
         d,
@@ -221,6 +234,9 @@ pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> 
     writeln!(d, ".temp {}", corner.temperature_c)?;
     writeln!(d, "vpwr_source vpwr 0 {vdd}")?;
     writeln!(d, "vgnd_source vgnd 0 0")?;
+    if let Some(low) = corner.low_volts {
+        writeln!(d, "vddl_source vddl 0 {low}")?;
+    }
     let mut nodes = Vec::new();
     for pin in &cell.pins {
         let node = if spec.inputs.iter().any(|p| p.eq_ignore_ascii_case(pin)) {
@@ -231,9 +247,10 @@ pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> 
             .any(|o| o.name.eq_ignore_ascii_case(pin))
         {
             output_node(pin)
+        } else if spec.supplies.low_power.as_deref().is_some_and(|l| pin.eq_ignore_ascii_case(l)) {
+            "vddl".into()
         } else if pin.eq_ignore_ascii_case(&spec.supplies.power)
             || pin.eq_ignore_ascii_case(&spec.supplies.nwell)
-            || spec.supplies.low_power.as_deref().is_some_and(|l| pin.eq_ignore_ascii_case(l))
         {
             "vpwr".into()
         } else if pin.eq_ignore_ascii_case(&spec.supplies.ground)
@@ -269,7 +286,7 @@ pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> 
     writeln!(d, ".control")?;
     for (index, sim) in sims.iter().enumerate() {
         for (pin, drive) in &sim.drives {
-            writeln!(d, "alter @{}[pulse] = {}", source(pin), pulse(*drive, vdd))?;
+            writeln!(d, "alter @{}[pulse] = {}", source(pin), pulse(*drive, volts(pin)))?;
         }
         for (pin, load) in &sim.loads_pf {
             writeln!(d, "alter {} = {:e}", load_cap(pin), load * 1e-12)?;
@@ -285,7 +302,7 @@ pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> 
         }
         for m in &sim.measures {
             let vector = format!("r_{}", m.name);
-            writeln!(d, "{}", measure_line(m, &vector, vdd))?;
+            writeln!(d, "{}", measure_line(m, &vector, &volts))?;
             writeln!(d, "echo \"{RESULT_MARKER} {index} {} $&{vector}\"", m.name)?;
         }
         writeln!(d, "destroy all")?;
@@ -294,4 +311,71 @@ pub fn render(spec: &CellSpec, cell: &Subckt, corner: &Corner, sims: &[Sim]) -> 
     writeln!(d, ".endc")?;
     writeln!(d, ".end")?;
     Ok(d)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::charz::arcs::Edge;
+    use crate::charz::{OutputSpec, SupplyPins};
+
+    /// An up-shifter (A in VDDL, SLEEP and X on VPWR) or, with `down`, a down-shifter.
+    fn shifter(down: bool) -> (CellSpec, Subckt) {
+        let mut supplies = SupplyPins::for_pins(&["A".into(), "SLEEP".into(), "VDDL".into(), "VGND".into(), "VNB".into(), "VPWR".into(), "X".into()]);
+        supplies.low_output = down;
+        let spec = CellSpec {
+            name: "ls".into(),
+            inputs: vec!["A".into(), "SLEEP".into()],
+            outputs: vec![OutputSpec { name: "X".into(), function: "A&!SLEEP".into() }],
+            netlist: std::path::PathBuf::new(),
+            supplies,
+            area: 1.0,
+        };
+        let cell = Subckt::parse(".subckt ls A SLEEP VDDL VGND VNB VPWR X\n.ends\n", "ls").unwrap();
+        (spec, cell)
+    }
+
+    fn delay_sim(spec: &CellSpec) -> Sim {
+        let mut drives = BTreeMap::new();
+        drives.insert("A".to_string(), Drive::Ramp { edge: Edge::Rise, slew_ns: 0.06 });
+        drives.insert("SLEEP".to_string(), Drive::Level(false));
+        Sim {
+            label: SimLabel::default(),
+            analysis: Analysis::Transient { stop_ns: 5.0 },
+            drives,
+            loads_pf: [("X".to_string(), 0.001)].into_iter().collect(),
+            measures: vec![
+                Measure { name: "delay", quantity: Quantity::Delay { input: "A".into(), input_edge: Edge::Rise, output: spec.outputs[0].name.clone(), output_edge: Edge::Rise } },
+                Measure { name: "transition", quantity: Quantity::Transition { output: "X".into(), edge: Edge::Rise } },
+                Measure { name: "low_supply_charge", quantity: Quantity::LowSupplyCharge },
+            ],
+        }
+    }
+
+    #[test]
+    fn a_level_shifters_low_supply_has_its_own_source_and_each_pin_its_domains_thresholds() {
+        let (spec, cell) = shifter(false);
+        let corner = Corner::typical().with_low_volts(1.2);
+        let deck = render(&spec, &cell, &corner, &[delay_sim(&spec)]).unwrap();
+        assert!(deck.contains("vddl_source vddl 0 1.2\n") && deck.contains("vpwr_source vpwr 0 1.8\n"), "{deck}");
+        assert!(deck.contains("xdut in_a in_sleep vddl vgnd vgnd vpwr out_x ls"), "{deck}");
+        // A ramps to VDDL, SLEEP is held at 0 of VPWR; delay from VDDL/2 to VPWR/2, slew 20-80 % of VPWR.
+        assert!(deck.contains("alter @vin_a[pulse] = [ 0 1.2 "), "{deck}");
+        assert!(deck.contains("trig v(in_a) val=0.6 rise=1 targ v(out_x) val=0.9 rise=LAST"), "{deck}");
+        assert!(deck.contains("trig v(out_x) val=0.36000000000000004 rise=LAST targ v(out_x) val=1.4400000000000002 rise=LAST"), "{deck}");
+        assert!(deck.contains("integ i(vddl_source)"), "{deck}");
+        // A down-shifter: A on VPWR, X in VDDL.
+        let (down, cell) = shifter(true);
+        let deck = render(&down, &cell, &corner, &[delay_sim(&down)]).unwrap();
+        assert!(deck.contains("alter @vin_a[pulse] = [ 0 1.8 ") && deck.contains("val=0.9 rise=1 targ v(out_x) val=0.6 rise=LAST"), "{deck}");
+        // A shifter's corner must give VDDL a voltage, never above VPWR; a one-supply cell's none.
+        assert!(render(&spec, &cell, &Corner::typical(), &[]).unwrap_err().to_string().contains("gives it no voltage"));
+        let high = Corner::new(crate::charz::corner::Process::Ss, 27.0).with_low_volts(1.8);
+        assert!(render(&spec, &cell, &high, &[]).unwrap_err().to_string().contains("above VPWR"));
+        let mut plain = spec.clone();
+        plain.supplies.low_power = None;
+        assert!(plain.check_corner(&corner).unwrap_err().to_string().contains("has no low supply"));
+        assert_eq!(spec.corners(&[Corner::typical()]).len(), 5);
+        assert_eq!(plain.corners(&[corner]), vec![Corner::typical()]);
+    }
 }

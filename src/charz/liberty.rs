@@ -131,8 +131,9 @@ pub fn library_text_named(
 
 /// Everything of a library before its first cell group: the comment, the `library` line
 /// named `library_name`, units, thresholds, `corner`'s operating conditions, the voltage maps
-/// (the four kit supplies, then the `low_power` supplies, sorted) and one delay and one energy
-/// template per table size `(slews, loads)`, sorted.
+/// (the four kit supplies, then the `low_power` supplies, sorted, at the corner's low supply:
+/// a library holding a level shifter is one of a corner with a VDDL) and one delay and one
+/// energy template per table size `(slews, loads)`, sorted.
 pub fn library_header(
     library_name: &str,
     corner: &Corner,
@@ -140,6 +141,14 @@ pub fn library_header(
     sizes: &[(usize, usize)],
 ) -> Result<String> {
     let vdd = corner.supply_volts;
+    let low_volts = match (low_power, corner.low_volts) {
+        ([], _) => None,
+        (_, Some(v)) => Some(v),
+        ([first, ..], None) => bail!(
+            "library {library_name}: supply {first} has no voltage at {} (a level shifter's library is one of a corner with a VDDL)",
+            corner.name()
+        ),
+    };
     let mut t = String::new();
     writeln!(
         t,
@@ -213,8 +222,8 @@ pub fn library_header(
     for (name, volts) in [("VPWR", vdd), ("VGND", 0.0), ("VPB", vdd), ("VNB", 0.0)] {
         writeln!(t, "    voltage_map (\"{name}\", {});", number(volts))?;
     }
-    for name in low_power {
-        writeln!(t, "    voltage_map (\"{name}\", {});", number(vdd))?;
+    for (name, volts) in low_power.iter().zip(std::iter::repeat(low_volts.unwrap_or(vdd))) {
+        writeln!(t, "    voltage_map (\"{name}\", {});", number(volts))?;
     }
     for &(n1, n2) in sizes {
         let index = |n: usize| {
@@ -390,16 +399,21 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         writeln!(t, "        }}")?;
     }
     let related_to = |power: &str| format!("            related_power_pin : \"{power}\";\n            related_ground_pin : \"{}\";", s.ground);
-    // An up-shifter's inputs are in the low domain, a down-shifter's outputs.
-    let (input_power, output_power) = match &s.low_power {
-        Some(l) if s.low_output => (s.power.as_str(), l.as_str()),
-        Some(l) => (l.as_str(), s.power.as_str()),
-        None => (s.power.as_str(), s.power.as_str()),
+    // The supply of a pin's domain: an up-shifter's data inputs are in the low domain (its
+    // isolation enable on VPWR, the always-on domain), a down-shifter's outputs.
+    let supply_of = |pin: &str| match &s.low_power {
+        Some(l) if spec.in_low_domain(pin) => l.as_str(),
+        _ => s.power.as_str(),
     };
-    let related = related_to(output_power);
-    let input_related = match &s.low_power {
-        Some(_) => format!("{}\n            input_signal_level : \"{input_power}\";\n            level_shifter_data_pin : true;", related_to(input_power)),
-        None => related_to(input_power),
+    // A level shifter states the level of every signal pin, as multi-voltage flows read it.
+    let input_related = |pin: &str| match &s.low_power {
+        Some(_) if pin == ISOLATION_ENABLE_PIN => format!("{}\n            input_signal_level : \"{}\";", related_to(supply_of(pin)), supply_of(pin)),
+        Some(_) => format!("{}\n            input_signal_level : \"{}\";\n            level_shifter_data_pin : true;", related_to(supply_of(pin)), supply_of(pin)),
+        None => related_to(supply_of(pin)),
+    };
+    let output_related = |pin: &str| match &s.low_power {
+        Some(_) => format!("{}\n            output_signal_level : \"{}\";", related_to(supply_of(pin)), supply_of(pin)),
+        None => related_to(supply_of(pin)),
     };
     let isolation = spec.inputs.iter().any(|p| p == ISOLATION_ENABLE_PIN);
     if isolation {
@@ -415,8 +429,7 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
             let role = if cap.pin == ISOLATION_ENABLE_PIN { "enable" } else { "data" };
             writeln!(t, "            isolation_cell_{role}_pin : true;")?;
         }
-        // An isolation enable comes from the always-on (main) domain, even on a shifter.
-        let input_related = if cap.pin == ISOLATION_ENABLE_PIN { related_to(&s.power) } else { input_related.clone() };
+        let input_related = input_related(&cap.pin);
         writeln!(t, "            capacitance : {};", number(cap.average_pf()))?;
         writeln!(
             t,
@@ -471,8 +484,10 @@ fn write_cell(t: &mut String, c: &CellCharacterization, overrides: &[PinOverride
         let low_down = s.low_power.as_ref().map_or(String::new(), |l| format!("!{l} + "));
         writeln!(
             t,
-            "            power_down_function : \"({low_down}!{} + {})\";\n{related}",
-            s.power, s.ground
+            "            power_down_function : \"({low_down}!{} + {})\";\n{}",
+            s.power,
+            s.ground,
+            output_related(&out.name)
         )?;
         // Per input: the default arc (worst over side states), then one arc per side state.
         for arc in c.arcs.iter().filter(|a| a.output == out.name) {

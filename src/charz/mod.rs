@@ -48,8 +48,9 @@ pub struct SupplyPins {
     pub ground: String,
     pub nwell: String,
     pub pwell: String,
-    /// The low supply of a level shifter (its inputs' domain); characterized at the
-    /// corner's supply voltage, as the kit does for LOWLVPWR.
+    /// The low supply of a level shifter (its inputs' domain, or with `low_output` its
+    /// outputs'), driven at the corner's `low_volts` (each of
+    /// [`corner::LOW_SUPPLY_VOLTS`] that the corner's supply allows).
     #[serde(default)]
     pub low_power: Option<String>,
     /// The cell taps its nwell to `power` inside (no separate nwell pin).
@@ -101,6 +102,64 @@ pub struct CellSpec {
 }
 
 impl CellSpec {
+    /// Whether `pin` (an input or an output) is in the low-supply (VDDL) domain: an
+    /// up-shifter's data inputs (its isolation enable comes from the always-on VPWR domain),
+    /// a down-shifter's outputs; no pin of a cell with one supply.
+    pub fn in_low_domain(&self, pin: &str) -> bool {
+        if self.supplies.low_power.is_none() {
+            return false;
+        }
+        let output = self.outputs.iter().any(|o| o.name.eq_ignore_ascii_case(pin));
+        if self.supplies.low_output {
+            output
+        } else {
+            !output && !pin.eq_ignore_ascii_case(liberty::ISOLATION_ENABLE_PIN)
+        }
+    }
+
+    /// The supply of `pin`'s domain at `corner`, V: the level a high input is driven to and
+    /// an output swings to, and what delay and slew thresholds are fractions of.
+    /// A job checks that a corner has a low supply exactly when the cell has one ([`Job::new`]).
+    pub fn pin_volts(&self, pin: &str, corner: &Corner) -> f64 {
+        if self.in_low_domain(pin) {
+            corner.low_volts.expect("a level shifter's corner has a low supply (Job::new checks)")
+        } else {
+            corner.supply_volts
+        }
+    }
+
+    /// The corners `self` is characterized at for `corners`: a level shifter's at each of
+    /// their low supplies ([`Corner::low_supply_corners`]), any other cell's as given.
+    pub fn corners(&self, corners: &[Corner]) -> Vec<Corner> {
+        if self.supplies.low_power.is_some() {
+            corners.iter().flat_map(Corner::low_supply_corners).collect()
+        } else {
+            corners.iter().map(|c| c.without_low_volts()).collect()
+        }
+    }
+
+    /// Fail unless `corner` has a low supply exactly when the cell has one.
+    pub fn check_corner(&self, corner: &Corner) -> Result<()> {
+        match (&self.supplies.low_power, corner.low_volts) {
+            (Some(pin), None) => bail!(
+                "{} has a low supply ({pin}) but corner {} gives it no voltage",
+                self.name,
+                corner.name()
+            ),
+            (None, Some(_)) => bail!(
+                "{} has no low supply but corner {} has one",
+                self.name,
+                corner.name()
+            ),
+            (Some(_), Some(v)) if v > corner.supply_volts + 1e-9 => bail!(
+                "{} at {}: the low supply is above VPWR",
+                self.name,
+                corner.name()
+            ),
+            _ => Ok(()),
+        }
+    }
+
     /// Read a spec from a JSON file.
     pub fn from_json_file(path: &Path) -> Result<CellSpec> {
         let text =
@@ -142,6 +201,7 @@ impl<'a> Job<'a> {
         if spec.outputs.is_empty() {
             bail!("cell {} has no outputs", spec.name);
         }
+        spec.check_corner(&corner)?;
         let subckt = Subckt::load(&spec.netlist, &spec.name)?;
         let drive = spec
             .outputs
@@ -163,8 +223,35 @@ impl<'a> Job<'a> {
         format!("{} at {}", self.spec.name, self.corner.name())
     }
 
-    /// Run `sims` in one ngspice session in `dir`.
+    /// Run `sims` in one ngspice session in `dir`, then each arc simulation whose output edge
+    /// was not complete at its stop again with a longer stop, in a session of their own
+    /// (`dir/settle<k>`), up to [`procedures::SETTLE_RETRIES`] times.
     pub fn simulate(
+        &self,
+        sims: &[deck::Sim],
+        dir: &Path,
+    ) -> Result<(Vec<measure::SimOutcome>, SessionTiming)> {
+        let (mut outcomes, mut timing) = self.simulate_once(sims, dir)?;
+        for round in 1..=procedures::SETTLE_RETRIES {
+            let late: Vec<usize> = (0..outcomes.len()).filter(|&k| procedures::unsettled(self, &outcomes[k])).collect();
+            if late.is_empty() {
+                break;
+            }
+            let again: Vec<deck::Sim> = late.iter().map(|&k| procedures::stretched(&outcomes[k].sim, procedures::SETTLE_STRETCH)).collect();
+            let (redone, t) = self.simulate_once(&again, &dir.join(format!("settle{round}")))?;
+            for (k, o) in late.into_iter().zip(redone) {
+                outcomes[k] = o;
+            }
+            timing.wall_seconds += t.wall_seconds;
+            timing.analysis_seconds += t.analysis_seconds;
+            timing.elapsed_seconds += t.elapsed_seconds;
+            timing.simulations += t.simulations;
+        }
+        Ok((outcomes, timing))
+    }
+
+    /// Run `sims` in one ngspice session in `dir`.
+    fn simulate_once(
         &self,
         sims: &[deck::Sim],
         dir: &Path,

@@ -36,6 +36,53 @@ pub fn registered() -> Vec<Box<dyn Procedure>> {
     ]
 }
 
+/// Where an arc simulation reads the output's final level, as a fraction of its stop time.
+const END_FRACTION: f64 = 0.995;
+
+/// How many times an arc simulation whose output edge is not complete at its stop is run
+/// again ([`unsettled`], [`stretched`]), each time with a stop [`SETTLE_STRETCH`] times
+/// longer: a level shifter's output on a low VDDL, or behind a slow contention flip, takes
+/// far longer than [`settle_ns`]'s RC allows (lsdn_1's X at tt 27 C, VDDL 1.0 V, 0.18 pF:
+/// 15.2 ns delay, 21.4 ns transition, against a 14 ns window). An output still not there
+/// after the last run fails as before ("did not switch").
+pub const SETTLE_RETRIES: usize = 4;
+/// The factor each retry stretches the stop time by.
+pub const SETTLE_STRETCH: f64 = 4.0;
+
+/// Whether an arc simulation (one with an output edge and its output's levels read) ended
+/// with its output edge begun but not complete: the output started on the edge's side of
+/// half its domain's supply and ended short of the far slew threshold. An output that
+/// started on the wrong side (a circuit against its function) is not run again.
+pub fn unsettled(job: &Job, outcome: &SimOutcome) -> bool {
+    let label = &outcome.sim.label;
+    let (Some(edge), Some(output)) = (label.output_edge, label.output.as_deref()) else {
+        return false;
+    };
+    let (Ok(before), Ok(after)) = (outcome.value("level_before"), outcome.value("level_after")) else {
+        return false;
+    };
+    let v = job.spec.pin_volts(output, &job.corner);
+    match edge {
+        Edge::Rise => before < v / 2.0 && after < SLEW_HIGH * v,
+        Edge::Fall => before > v / 2.0 && after > SLEW_LOW * v,
+    }
+}
+
+/// `sim` with its stop time `factor` times longer and its final level read as late.
+pub fn stretched(sim: &Sim, factor: f64) -> Sim {
+    let mut sim = sim.clone();
+    if let Analysis::Transient { stop_ns } = &mut sim.analysis {
+        *stop_ns *= factor;
+        let end_ns = END_FRACTION * *stop_ns;
+        for m in &mut sim.measures {
+            if let (Quantity::Level { at_ns, .. }, "level_after") = (&mut m.quantity, m.name) {
+                *at_ns = end_ns;
+            }
+        }
+    }
+    sim
+}
+
 /// Settling time after the input ramp: a margin plus a generous RC for the load.
 fn settle_ns(load_pf: f64, drive: f64) -> f64 {
     const MARGIN_NS: f64 = 3.0;
@@ -241,11 +288,17 @@ impl ArcTiming {
                     },
                 ];
                 let mut sim = edge_sim(job, label, slew_ns, &arc.output, load_pf, measures);
+                if job.spec.supplies.low_power.is_some() {
+                    sim.measures.push(Measure {
+                        name: "low_supply_charge",
+                        quantity: Quantity::LowSupplyCharge,
+                    });
+                }
                 let Analysis::Transient { stop_ns } = sim.analysis else {
                     unreachable!("edge simulations are transients")
                 };
                 // ngspice cannot `find` at the very last time point: read just before it.
-                let end_ns = 0.995 * stop_ns;
+                let end_ns = END_FRACTION * stop_ns;
                 for (name, at_ns) in [("level_before", RAMP_START_NS), ("level_after", end_ns)] {
                     sim.measures.push(Measure {
                         name,
@@ -279,9 +332,11 @@ impl ArcTiming {
         })
     }
 
-    /// The way the output moved in a simulation (None: it did not cross half the supply).
+    /// The way the output moved in a simulation (None: it did not cross half the supply of
+    /// its domain).
     fn observed_edge(job: &Job, outcome: &SimOutcome) -> Result<Option<Edge>> {
-        let half = job.corner.supply_volts / 2.0;
+        let output = outcome.sim.label.output.as_deref().expect("arc timing simulations name their output");
+        let half = job.spec.pin_volts(output, &job.corner) / 2.0;
         let (before, after) = (outcome.value("level_before")?, outcome.value("level_after")?);
         Ok(match (before < half, after < half) {
             (true, false) => Some(Edge::Rise),
@@ -290,13 +345,29 @@ impl ArcTiming {
         })
     }
 
-    /// Internal energy in pJ: supply energy minus the half C V^2 the Liberty switching power accounts for.
+    /// Internal energy in pJ: the energy of every supply (a level shifter's VDDL too) minus
+    /// the half C V^2 the Liberty switching power accounts for, V each output's domain's.
     fn internal_energy_pj(job: &Job, outcome: &SimOutcome) -> Result<f64> {
-        let vdd = job.corner.supply_volts;
-        let supplied = -outcome.value("supply_charge")? * vdd * 1e12;
-        let load = outcome.sim.loads_pf.values().sum::<f64>();
-        Ok(supplied - 0.5 * load * vdd * vdd)
+        let energy = supplied(job, outcome, "supply_charge", "low_supply_charge")? * 1e12;
+        let switching: f64 = outcome
+            .sim
+            .loads_pf
+            .iter()
+            .map(|(pin, load)| 0.5 * load * job.spec.pin_volts(pin, &job.corner).powi(2))
+            .sum();
+        Ok(energy - switching)
     }
+}
+
+/// What the supplies delivered in one simulation: the charge (C, a transient) or current
+/// (A, an operating point) measured as `main` on VPWR and as `low` on a level shifter's VDDL,
+/// each times its voltage (J or W). Sources deliver negative charge.
+fn supplied(job: &Job, outcome: &SimOutcome, main: &str, low: &str) -> Result<f64> {
+    let mut delivered = -outcome.value(main)? * job.corner.supply_volts;
+    if let Some(v) = job.corner.low_volts {
+        delivered -= outcome.value(low)? * v;
+    }
+    Ok(delivered)
 }
 
 /// The side state of an arc simulation: its initial state without the arc's own input.
@@ -477,8 +548,9 @@ impl Procedure for PinCapacitance {
                     o.sim.label.input.as_ref() == Some(input)
                         && o.sim.label.input_edge == Some(edge)
                 }) {
-                    worst =
-                        worst.max(o.value("input_charge")?.abs() / job.corner.supply_volts * 1e12);
+                    worst = worst.max(
+                        o.value("input_charge")?.abs() / job.spec.pin_volts(input, &job.corner) * 1e12,
+                    );
                 }
                 Ok(worst)
             };
@@ -501,6 +573,16 @@ impl Procedure for StateLeakage {
     }
 
     fn plan(&self, job: &Job) -> Vec<Sim> {
+        let mut measures = vec![Measure {
+            name: "supply_current",
+            quantity: Quantity::SupplyCurrent,
+        }];
+        if job.spec.supplies.low_power.is_some() {
+            measures.push(Measure {
+                name: "low_supply_current",
+                quantity: Quantity::LowSupplyCurrent,
+            });
+        }
         all_states(&job.spec.inputs)
             .into_iter()
             .map(|state| Sim {
@@ -510,10 +592,7 @@ impl Procedure for StateLeakage {
                     .collect(),
                 loads_pf: BTreeMap::new(),
                 analysis: Analysis::OperatingPoint,
-                measures: vec![Measure {
-                    name: "supply_current",
-                    quantity: Quantity::SupplyCurrent,
-                }],
+                measures: measures.clone(),
                 label: SimLabel {
                     procedure: self.name(),
                     state,
@@ -530,7 +609,8 @@ impl Procedure for StateLeakage {
         into: &mut CellCharacterization,
     ) -> Result<()> {
         for o in outcomes {
-            let power_nw = -o.value("supply_current")? * job.corner.supply_volts * 1e9;
+            // Every supply's current times its voltage (VDDL's too), W to nW.
+            let power_nw = supplied(job, o, "supply_current", "low_supply_current")? * 1e9;
             into.leakage.push(LeakageState {
                 state: o.sim.label.state.clone(),
                 power_nw,

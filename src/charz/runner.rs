@@ -39,11 +39,11 @@ impl JobOutcome {
     }
 }
 
-/// Every cell at every corner.
+/// Every cell at every corner, a level shifter at each of its low supplies there ([`CellSpec::corners`]).
 pub fn all_jobs(cells: &[CellSpec], corners: &[Corner]) -> Vec<(CellSpec, Corner)> {
     cells
         .iter()
-        .flat_map(|c| corners.iter().map(move |k| (c.clone(), *k)))
+        .flat_map(|c| c.corners(corners).into_iter().map(move |k| (c.clone(), k)))
         .collect()
 }
 
