@@ -35,7 +35,7 @@ enum Command {
     Skeleton(gatelabs::grade::skeleton::SkeletonArgs),
     /// Build, extract (with parasitic C) and characterize cells with ngspice; one Liberty file per cell and corner, in the cell's folder.
     Characterize(gatelabs::views::library::CharacterizeArgs),
-    /// Merge the cells' Liberty files into one library per corner (build/lib/gatelabs__<corner>.lib).
+    /// Merge the cells' Liberty files into one library per corner (build/lib/gatelabs__<corner>.lib) and, with level shifters, per corner and VDDL (gatelabs__<corner>_vddl<volts>.lib).
     LibertyMerge(gatelabs::views::cell_libs::MergeArgs),
     /// Split merged libraries gatelabs__<corner>.lib (and pass-gate reports) into the cells' folders.
     LibertySplit(gatelabs::views::cell_libs::SplitArgs),

@@ -3,11 +3,17 @@
 //! Each cell folder holds one Liberty file per corner, `cells/<cell>/<cell>__<corner>.lib`: a
 //! library named `gatelabs__<cell>__<corner>` with the writer's header (units, thresholds,
 //! the corner's operating conditions, the voltage maps and table templates that cell needs)
-//! and its one cell group. Characterizing a cell rewrites only its own files, so work on
+//! and its one cell group. A level shifter (a VDDL pin in its CDL) has one per corner and
+//! low supply instead, `<cell>__<corner>_vddl<volts>.lib` (e.g. `lsup_1__tt_027C_1v80_vddl1v20.lib`,
+//! at each VDDL of [`Corner::low_supply_corners`]), and none of the corner alone.
+//! Characterizing a cell rewrites only its own files, so work on
 //! different cells never touches the same file. Tools that want every cell at a corner
-//! (OpenROAD, OpenSTA, the blocks) read `build/lib/gatelabs__<corner>.lib` (`make libs`), which [`merge`]
-//! makes from the cell files: the header for the union of their supplies and table sizes,
-//! then the cell groups sorted by name; the text the writer gives for all cells at once.
+//! (OpenROAD, OpenSTA, the blocks) read the libraries [`merge`] makes from the cell files
+//! (`make libs`): `build/lib/gatelabs__<corner>.lib` with every cell of one supply, and per
+//! VDDL `build/lib/gatelabs__<corner>_vddl<volts>.lib` with every cell, the level shifters at
+//! that VDDL (a design whose low domain runs at 1.2 V reads the `_vddl1v20` library). Each
+//! is the header for the union of their supplies and table sizes, then the cell groups sorted
+//! by name; the text the writer gives for all cells at once.
 //! Cells without plain logic keep their pass-gate report per corner beside
 //! (`<cell>__<corner>.passgate.json`). [`split`] takes a merged library apart again
 //! (`gatelabs liberty-split`, for libraries made before the cell files).
@@ -25,6 +31,49 @@ const KIT_SUPPLIES: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
 
 fn short_name(cell_dir: &Path) -> String {
     cell_dir.file_name().unwrap_or_default().to_string_lossy().into_owned()
+}
+
+/// Whether the cell of `cell_dir` is a level shifter: its CDL's `.subckt` line (the
+/// hand-written netlist, `<cell_dir>/<cell>.cdl`) has the low supply pin VDDL.
+pub fn has_low_supply(cell_dir: &Path) -> Result<bool> {
+    let short = short_name(cell_dir);
+    let cdl = cell_dir.join(format!("{short}.cdl"));
+    let text = std::fs::read_to_string(&cdl)
+        .with_context(|| format!("reading {} (to tell whether {short} has a low supply)", cdl.display()))?;
+    let name = cell_name(&short);
+    let pins = text
+        .lines()
+        .map(|l| l.split_whitespace().collect::<Vec<_>>())
+        .find(|w| w.len() >= 2 && w[0].eq_ignore_ascii_case(".subckt") && w[1].eq_ignore_ascii_case(&name))
+        .with_context(|| format!("{}: no .subckt {name} line", cdl.display()))?;
+    Ok(pins[2..].iter().any(|p| p.eq_ignore_ascii_case(crate::tech::VDDL_NET)))
+}
+
+/// The corners of the files `cell_dir` holds for `corners` (taken without their low supply):
+/// each at every low supply for a level shifter, else as they are.
+pub fn cell_corners(cell_dir: &Path, corners: &[Corner]) -> Result<Vec<Corner>> {
+    let base = base_corners(corners);
+    Ok(if has_low_supply(cell_dir)? {
+        base.iter().flat_map(Corner::low_supply_corners).collect()
+    } else {
+        base
+    })
+}
+
+/// `corners` without their low supplies, each once, in order.
+fn base_corners(corners: &[Corner]) -> Vec<Corner> {
+    let mut out: Vec<Corner> = Vec::new();
+    for c in corners.iter().map(|c| c.without_low_volts()) {
+        if !out.contains(&c) {
+            out.push(c);
+        }
+    }
+    out
+}
+
+/// Every corner a library file may be of: the nine, and each at every low supply.
+pub fn library_corners() -> Vec<Corner> {
+    Corner::all().iter().flat_map(|c| std::iter::once(*c).chain(c.low_supply_corners())).collect()
 }
 
 /// `<cell_dir>/<cell>__<corner>.lib`.
@@ -196,22 +245,25 @@ pub fn merged_text(corner: &Corner, groups: &[CellGroup]) -> Result<String> {
     Ok(t)
 }
 
-/// Every cell file `cell_dirs` lack at `corners`, as paths.
-pub fn missing_files(cell_dirs: &[PathBuf], corners: &[Corner]) -> Vec<PathBuf> {
-    cell_dirs
-        .iter()
-        .flat_map(|d| corners.iter().map(move |c| library_path(d, c)))
-        .filter(|p| !p.is_file())
-        .collect()
+/// Every cell file `cell_dirs` lack at `corners` ([`cell_corners`]), as paths.
+pub fn missing_files(cell_dirs: &[PathBuf], corners: &[Corner]) -> Result<Vec<PathBuf>> {
+    let mut missing = Vec::new();
+    for d in cell_dirs {
+        missing.extend(cell_corners(d, corners)?.iter().map(|c| library_path(d, c)).filter(|p| !p.is_file()));
+    }
+    Ok(missing)
 }
 
-/// Merge the cell files of `cell_dirs` into `<out>/gatelabs__<corner>.lib` for each corner.
-/// Every cell must have every corner's file; the missing ones are all named in the error.
+/// Merge the cell files of `cell_dirs` for each of `corners` (taken without their low supply):
+/// `<out>/gatelabs__<corner>.lib` with the cells of one supply (none written when every
+/// cell is a level shifter), and when a level shifter is among them, for each low supply of
+/// the corner `<out>/gatelabs__<corner>_vddl<volts>.lib` with every cell, the shifters at
+/// that supply. Every cell must have every file; the missing ones are all named in the error.
 pub fn merge(cell_dirs: &[PathBuf], corners: &[Corner], out: &Path) -> Result<Vec<PathBuf>> {
     if cell_dirs.is_empty() {
         bail!("no cell folders to merge");
     }
-    let missing = missing_files(cell_dirs, corners);
+    let missing = missing_files(cell_dirs, corners)?;
     if !missing.is_empty() {
         bail!(
             "{} cell Liberty files are missing (characterize those cells at those corners, e.g. `make temps`): {}",
@@ -219,16 +271,34 @@ pub fn merge(cell_dirs: &[PathBuf], corners: &[Corner], out: &Path) -> Result<Ve
             missing.iter().map(|p| p.display().to_string()).collect::<Vec<_>>().join(", ")
         );
     }
+    let shifters: Vec<&PathBuf> = cell_dirs.iter().filter_map(|d| has_low_supply(d).map(|low| low.then_some(d)).transpose()).collect::<Result<_>>()?;
+    let plain: Vec<&PathBuf> = cell_dirs.iter().filter(|d| !shifters.contains(d)).collect();
     std::fs::create_dir_all(out).with_context(|| format!("creating {}", out.display()))?;
     let mut written = Vec::new();
-    for corner in corners {
-        let groups: Vec<CellGroup> = cell_dirs.iter().map(|d| read_cell_library(d, corner)).collect::<Result<_>>()?;
+    let mut write = |corner: &Corner, groups: &[CellGroup]| -> Result<()> {
         let path = out.join(corner.library_file_name());
         // Written beside and renamed, so a reader never sees half a library.
         let partial = path.with_extension("lib.partial");
-        std::fs::write(&partial, merged_text(corner, &groups)?).with_context(|| format!("writing {}", partial.display()))?;
+        std::fs::write(&partial, merged_text(corner, groups)?).with_context(|| format!("writing {}", partial.display()))?;
         std::fs::rename(&partial, &path)?;
         written.push(path);
+        Ok(())
+    };
+    for corner in base_corners(corners) {
+        let groups: Vec<CellGroup> = plain.iter().map(|d| read_cell_library(d, &corner)).collect::<Result<_>>()?;
+        if !groups.is_empty() {
+            write(&corner, &groups)?;
+        }
+        if shifters.is_empty() {
+            continue;
+        }
+        for low in corner.low_supply_corners() {
+            let mut all = groups.clone();
+            for d in &shifters {
+                all.push(read_cell_library(d, &low)?);
+            }
+            write(&low, &all)?;
+        }
     }
     Ok(written)
 }
@@ -277,14 +347,15 @@ pub fn split(text: &str, corner: &Corner, path: &Path) -> Result<Vec<CellGroup>>
 /// `gatelabs liberty-merge`.
 #[derive(Debug, Clone, clap::Args)]
 pub struct MergeArgs {
-    /// Cell folders (cells/<cell>), each holding <cell>__<corner>.lib for every corner
+    /// Cell folders (cells/<cell>), each holding <cell>__<corner>.lib for every corner (a level
+    /// shifter <cell>__<corner>_vddl<volts>.lib for every corner and VDDL)
     pub cells: Vec<PathBuf>,
-    /// Folder for the merged libraries gatelabs__<corner>.lib
+    /// Folder for the merged libraries gatelabs__<corner>.lib and gatelabs__<corner>_vddl<volts>.lib
     #[arg(long, default_value = MERGED_DIR)]
     pub out: PathBuf,
 }
 
-/// The `liberty-merge` command: all nine corners.
+/// The `liberty-merge` command: all nine corners (and every VDDL of each, with level shifters).
 pub fn run_merge(args: &MergeArgs) -> Result<()> {
     let written = merge(&args.cells, &Corner::all(), &args.out)?;
     println!("merged {} cells into {} libraries in {}", args.cells.len(), written.len(), args.out.display());
@@ -306,7 +377,7 @@ pub struct SplitArgs {
 pub fn run_split(args: &SplitArgs) -> Result<()> {
     for path in &args.libraries {
         let file = path.file_name().unwrap_or_default().to_string_lossy().into_owned();
-        let corner = Corner::all()
+        let corner = library_corners()
             .into_iter()
             .find(|c| c.library_file_name() == file)
             .with_context(|| format!("{}: not named gatelabs__<corner>.lib for a known corner", path.display()))?;
@@ -319,6 +390,8 @@ pub fn run_split(args: &SplitArgs) -> Result<()> {
             if !dir.is_dir() {
                 bail!("{}: cell {} has no folder {}", path.display(), g.name, dir.display());
             }
+            // A cell of one supply in a library of a low supply goes to its corner's file.
+            let corner = if g.low_power.is_empty() { corner.without_low_volts() } else { corner };
             let out = library_path(&dir, &corner);
             std::fs::write(&out, cell_library_text(short, &corner, g)?)?;
             println!("wrote {}", out.display());
@@ -342,15 +415,40 @@ mod tests {
 
     #[test]
     fn merge_then_split_gives_the_groups_back() {
-        let corner = Corner::typical();
+        let corner = Corner::typical().with_low_volts(1.2);
         let groups = vec![group("gatelabs__b_1", &["VDDL"]), group("gatelabs__a_1", &[])];
         let merged = merged_text(&corner, &groups).unwrap();
-        assert!(merged.contains("voltage_map (\"VDDL\", 1.8000);"), "{merged}");
+        assert!(merged.contains("library (\"gatelabs__tt_027C_1v80_vddl1v20\")"), "{merged}");
+        assert!(merged.contains("voltage_map (\"VPWR\", 1.8000);") && merged.contains("voltage_map (\"VDDL\", 1.2000);"), "{merged}");
         assert!(merged.find("gatelabs__a_1").unwrap() < merged.find("gatelabs__b_1").unwrap());
         let back = split(&merged, &corner, Path::new("m.lib")).unwrap();
         assert_eq!(back, vec![groups[1].clone(), groups[0].clone()]);
-        let one = cell_library_text("a_1", &corner, &back[0]).unwrap();
+        let one = cell_library_text("a_1", &Corner::typical(), &back[0]).unwrap();
         assert!(one.contains("library (\"gatelabs__a_1__tt_027C_1v80\")") && !one.contains("VDDL"), "{one}");
+        let shifter = cell_library_text("b_1", &corner, &back[1]).unwrap();
+        assert!(shifter.contains("library (\"gatelabs__b_1__tt_027C_1v80_vddl1v20\")"), "{shifter}");
+        // A level shifter in a library of a corner without VDDL: no voltage to map it to.
+        let e = merged_text(&Corner::typical(), &groups).unwrap_err().to_string();
+        assert!(e.contains("supply VDDL has no voltage at tt_027C_1v80"), "{e}");
+    }
+
+    #[test]
+    fn a_cells_corners_come_from_its_cdl() {
+        let root = tempfile::tempdir().unwrap();
+        let write = |short: &str, pins: &str| {
+            let dir = root.path().join(short);
+            std::fs::create_dir_all(&dir).unwrap();
+            std::fs::write(dir.join(format!("{short}.cdl")), format!("* x\n.SUBCKT gatelabs__{short} {pins}\n.ENDS\n")).unwrap();
+            dir
+        };
+        let (ls, inv) = (write("ls_1", "A VDDL VGND VNB VPWR X"), write("inv_1", "A VGND VNB VPB VPWR Y"));
+        assert!(has_low_supply(&ls).unwrap() && !has_low_supply(&inv).unwrap());
+        let names = |d: &Path| cell_corners(d, &[Corner::typical(), Corner::new(crate::charz::corner::Process::Ss, 125.0)]).unwrap().iter().map(|c| library_path(d, c).file_name().unwrap().to_string_lossy().into_owned()).collect::<Vec<_>>();
+        assert_eq!(names(&inv), ["inv_1__tt_027C_1v80.lib", "inv_1__ss_125C_1v60.lib"]);
+        let ls_names = names(&ls);
+        assert_eq!(ls_names.len(), 9);
+        assert_eq!((ls_names[0].as_str(), ls_names[8].as_str()), ("ls_1__tt_027C_1v80_vddl1v00.lib", "ls_1__ss_125C_1v60_vddl1v60.lib"));
+        assert!(has_low_supply(&root.path().join("none_1")).unwrap_err().to_string().contains("none_1.cdl"));
     }
 
     #[test]

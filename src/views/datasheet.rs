@@ -266,7 +266,8 @@ pub fn write(cell: &PreparedCell, lib_dir: &Path) -> Result<PathBuf> {
 /// The datasheet text.
 pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
     let view = &cell.view;
-    let corners = datasheet_corners();
+    // A level shifter's datasheet corners at each of their low supplies (one column or row each).
+    let corners = cell.spec().corners(&datasheet_corners());
     let libs: Vec<Group> = corners
         .iter()
         .map(|c| read_cell(&cell_libs::library_path(lib_dir, c), &view.name))
@@ -337,11 +338,10 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
     // Pins.
     writeln!(
         t,
-        "| Pin | Direction | Cap {} (pF) | Cap {} (pF) |",
-        corners[0].name(),
-        corners[1].name()
+        "| Pin | Direction | {} |",
+        corners.iter().map(|c| format!("Cap {} (pF)", c.name())).collect::<Vec<_>>().join(" | ")
     )?;
-    writeln!(t, "|---|---|---|---|")?;
+    writeln!(t, "|---|---|{}", "---|".repeat(corners.len()))?;
     for pin in view.inputs.iter().chain(&view.outputs) {
         let dir = if view.inputs.contains(pin) {
             "input"
@@ -358,9 +358,8 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
         };
         writeln!(
             t,
-            "| {pin} | {dir} | {} | {} |",
-            cap(&libs[0]),
-            cap(&libs[1])
+            "| {pin} | {dir} | {} |",
+            libs.iter().map(cap).collect::<Vec<_>>().join(" | ")
         )?;
     }
     let leak = |g: &Group| -> String {
@@ -372,11 +371,8 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
     };
     writeln!(
         t,
-        "\nLeakage (average over input states): {} nW at {}, {} nW at {}.\n",
-        leak(&libs[0]),
-        corners[0].name(),
-        leak(&libs[1]),
-        corners[1].name()
+        "\nLeakage (average over input states): {}.\n",
+        libs.iter().zip(&corners).map(|(l, c)| format!("{} nW at {}", leak(l), c.name())).collect::<Vec<_>>().join(", ")
     )?;
     let point =
         format!("input slew {slew} ns, output load {load} pF (the middle point of the 7x7 tables)");
@@ -425,11 +421,21 @@ pub fn text(cell: &PreparedCell, lib_dir: &Path) -> Result<String> {
                 }
             }
         }
-        writeln!(
-            t,
-            "\nEnergy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); \
-             a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver."
-        )?;
+        if cell.supplies.low_power.is_some() {
+            writeln!(
+                t,
+                "\nEach corner's name ends in the VDDL it was characterized at (`_vddl1v20`: 1.20 V; never above VPWR), from that \
+                 corner's own Liberty file; inputs in the VDDL domain swing to VDDL, and a pin's delay and slew thresholds are \
+                 fractions of its own domain's supply. Energy is the energy of both supplies (VPWR and VDDL) per output \
+                 transition minus 1/2 C V^2 of the load at the output's supply (the kit's convention)."
+            )?;
+        } else {
+            writeln!(
+                t,
+                "\nEnergy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); \
+                 a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver."
+            )?;
+        }
         write_state_arcs(&mut t, view, &libs, &corners, &kit, peer.as_ref(), slew, load)?;
     } else {
         let reports: Vec<Vec<PassGateReport>> = corners

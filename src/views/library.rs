@@ -208,7 +208,19 @@ pub fn write_outputs(
         let dir = cell_out_dir(cell, out);
         std::fs::create_dir_all(&dir)?;
         let overrides = cell.view.pin_overrides();
-        for corner in corners {
+        let spec = cell.spec();
+        if spec.supplies.low_power.is_some() {
+            // A level shifter's files are per low supply; a file of the corner alone (as
+            // written before they were) would hold numbers of VDDL = VPWR only.
+            for corner in corners {
+                let stale = cell_libs::library_path(&dir, &corner.without_low_volts());
+                if stale.is_file() {
+                    std::fs::remove_file(&stale)?;
+                    eprintln!("notice: removed {} (a level shifter's Liberty is per VDDL)", stale.display());
+                }
+            }
+        }
+        for corner in &spec.corners(corners) {
             let path = cell_libs::library_path(&dir, corner);
             let Some(o) = done.outcomes.iter().find(|o| o.cell == cell.view.name && o.corner == *corner) else {
                 if path.is_file() {
@@ -286,7 +298,7 @@ pub fn run_command(args: &CharacterizeArgs) -> Result<()> {
     if !args.no_datasheets {
         for c in &cells {
             let dir = cell_out_dir(c, args.out.as_deref());
-            if !super::datasheet_corners().iter().all(|k| cell_libs::library_path(&dir, k).is_file()) {
+            if !c.spec().corners(&super::datasheet_corners()).iter().all(|k| cell_libs::library_path(&dir, k).is_file()) {
                 continue;
             }
             match super::datasheet::write(c, &dir) {

@@ -132,7 +132,9 @@ fn lsdn_1_static_current_is_measured_at_rest_at_every_point() {
 fn committed_libraries_mark_shifters_and_isolation_cells_as_the_kit_does() {
     use gatelabs::charz::liberty_reader::Group;
     let merged = views_support::merged_lib_dir();
-    for file in gatelabs::charz::corner::Corner::all().iter().map(|c| merged.join(c.library_file_name())) {
+    // Every library that holds the level shifters: each corner's of each VDDL.
+    let lows: Vec<gatelabs::charz::corner::Corner> = gatelabs::charz::corner::Corner::all().iter().flat_map(|c| c.low_supply_corners()).collect();
+    for (low, file) in lows.iter().map(|c| (c, merged.join(c.library_file_name()))) {
         let lib = Group::parse(&std::fs::read_to_string(&file).unwrap()).unwrap();
         let find = |g: &'_ Group, kind: &'static str, name: &str| -> Group {
             g.children(kind).find(|c| c.args.first().is_some_and(|a| a == name)).unwrap_or_else(|| panic!("no {kind} {name} in {}", file.display())).clone()
@@ -140,16 +142,27 @@ fn committed_libraries_mark_shifters_and_isolation_cells_as_the_kit_does() {
         let cell = |name: &str| find(&lib, "cell", &format!("gatelabs__{name}"));
         let pin = |c: &str, p: &str| find(&cell(c), "pin", p);
         let at = file.display();
+        // VDDL at the library's own voltage, VPWR at the corner's.
+        let map = |name: &str| -> f64 {
+            let (_, args) = lib.attributes.iter().find(|(n, a)| n == "voltage_map" && a.first().is_some_and(|a| a == name)).unwrap_or_else(|| panic!("no voltage_map {name} in {}", file.display()));
+            args[1].parse().unwrap()
+        };
+        assert_eq!((map("VDDL"), map("VPWR")), (low.low_volts.unwrap(), low.supply_volts), "{}", file.display());
         // Up-shifters: the input in the VDDL domain, VPWR the main rail.
         for up in ["lsup_1", "lsup_2", "lsiso_1"] {
             assert_eq!(cell(up).attribute("level_shifter_type"), Some("LH"), "{up} in {at}");
             assert_eq!(pin(up, "A").attribute("input_signal_level"), Some("VDDL"), "{up} in {at}");
+            assert_eq!(pin(up, "A").attribute("related_power_pin"), Some("VDDL"), "{up} in {at}");
             assert_eq!(pin(up, "X").attribute("related_power_pin"), Some("VPWR"), "{up} in {at}");
+            assert_eq!(pin(up, "X").attribute("output_signal_level"), Some("VPWR"), "{up} in {at}");
             let main = find(&cell(up), "pg_pin", "VPWR");
             assert_eq!(main.attribute("std_cell_main_rail"), Some("true"), "{up} in {at}");
         }
+        assert_eq!(pin("lsiso_1", "SLEEP").attribute("input_signal_level"), Some("VPWR"), "{at}");
         assert_eq!(cell("lsdn_1").attribute("level_shifter_type"), Some("HL"), "{at}");
+        assert_eq!(pin("lsdn_1", "A").attribute("input_signal_level"), Some("VPWR"), "{at}");
         assert_eq!(pin("lsdn_1", "X").attribute("related_power_pin"), Some("VDDL"), "{at}");
+        assert_eq!(pin("lsdn_1", "X").attribute("output_signal_level"), Some("VDDL"), "{at}");
         for iso in ["isolo_1", "isohi_1", "lsiso_1"] {
             assert_eq!(cell(iso).attribute("is_isolation_cell"), Some("true"), "{iso} in {at}");
             assert_eq!(pin(iso, "SLEEP").attribute("isolation_cell_enable_pin"), Some("true"), "{iso} in {at}");

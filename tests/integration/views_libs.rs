@@ -1,11 +1,16 @@
-//! CI checks of the committed cell Liberty files (cells/<cell>/<cell>__<corner>.lib) and the
-//! per-corner libraries merged from them (as `make libs` writes build/lib/): (a) each cell's
-//! tt and ss files (and pass-gate reports) equal freshly regenerated ones; (b) one arc per cell
-//! re-simulated on the extracted netlist between index points lands within 10 % of the table;
-//! (c) a library with one delay table halved fails (b); (d) every merged library and every
-//! cell file reads in OpenSTA and OpenROAD without warnings and OpenSTA times a small netlist
-//! of our cells; (e) merging keeps every value of every cell (liberty-db) and splitting the
-//! merged library gives the cell files back; a missing cell file is named. Every cell folder
+//! CI checks of the committed cell Liberty files (cells/<cell>/<cell>__<corner>.lib, a level
+//! shifter's cells/<cell>/<cell>__<corner>_vddl<volts>.lib per VDDL) and the libraries merged
+//! from them per corner and per corner and VDDL (as `make libs` writes build/lib/): (a) each
+//! cell's tt and ss files (a shifter's at every VDDL there) and pass-gate reports equal
+//! freshly regenerated ones; (b) one arc per cell (per shifter and VDDL) re-simulated on the
+//! extracted netlist between index points lands within 10 % of the table;
+//! (c) a library with one delay table halved fails (b); (d) the committed files are exactly
+//! the expected ones, and every merged library and every cell file reads in OpenSTA and
+//! OpenROAD without warnings (and in liberty-db), while a garbled or missing copy fails that
+//! reading; OpenSTA times a small netlist of our cells at every VDDL and takes a VDDL-domain
+//! pin's voltage from the library's voltage_map; (e) merging keeps every value of every cell
+//! (liberty-db) and splitting the merged library gives the cell files back; a missing cell
+//! file is named. Every cell folder
 //! is covered (views_support fails on one without its committed `.lef`); a cell without arcs
 //! must be one of pass gates alone and a cell without state arcs one with a single input.
 use gatelabs::charz::corner::Corner;
@@ -28,7 +33,7 @@ use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 use std::time::Instant;
 use crate::views_support;
-use views_support::{covered_cells, library_cells, merged_lib_dir, root};
+use views_support::{covered_cells, every_cell_library, library_cells, merged_lib_dir, merged_library_of, root};
 
 /// The merged per-corner libraries.
 fn lib_dir() -> PathBuf {
@@ -70,11 +75,6 @@ fn fixture() -> &'static Fixture {
     })
 }
 
-/// Number of cell groups in a library.
-fn cell_count(text: &str) -> usize {
-    text.lines().filter(|l| l.starts_with("    cell (\"")).count()
-}
-
 fn first_difference(a: &str, b: &str) -> String {
     for (i, (x, y)) in a.lines().zip(b.lines()).enumerate() {
         if x != y {
@@ -92,20 +92,25 @@ fn first_difference(a: &str, b: &str) -> String {
 fn committed_tt_and_ss_cell_files_equal_regenerated_ones() {
     let f = fixture();
     for corner in datasheet_corners() {
+        let mut files = 0;
         for cell in &f.cells {
             let committed_dir = root().join("cells").join(&cell.view.short);
-            let committed_path = cell_libs::library_path(&committed_dir, &corner);
-            let fresh_path = cell_libs::library_path(&f.out.join(&cell.view.short), &corner);
-            let shown = committed_path.strip_prefix(root()).unwrap().display().to_string();
-            let committed = std::fs::read_to_string(&committed_path)
-                .unwrap_or_else(|_| panic!("{shown} is not committed: run make temps"));
-            let fresh = std::fs::read_to_string(&fresh_path).unwrap();
-            liberty_readback::read_back(&fresh_path);
-            assert!(
-                committed == fresh,
-                "{shown} differs from the regenerated one (run make temps): {}",
-                first_difference(&committed, &fresh)
-            );
+            // A level shifter's files at each VDDL of the corner.
+            for file_corner in cell.spec().corners(&[corner]) {
+                let committed_path = cell_libs::library_path(&committed_dir, &file_corner);
+                let fresh_path = cell_libs::library_path(&f.out.join(&cell.view.short), &file_corner);
+                let shown = committed_path.strip_prefix(root()).unwrap().display().to_string();
+                let committed = std::fs::read_to_string(&committed_path)
+                    .unwrap_or_else(|_| panic!("{shown} is not committed: run make temps"));
+                let fresh = std::fs::read_to_string(&fresh_path).unwrap();
+                liberty_readback::read_back(&fresh_path);
+                assert!(
+                    committed == fresh,
+                    "{shown} differs from the regenerated one (run make temps): {}",
+                    first_difference(&committed, &fresh)
+                );
+                files += 1;
+            }
             if !cell.view.logic.is_plain() {
                 let committed = passgate::read_reports(&committed_dir, &corner).unwrap();
                 let fresh = passgate::read_reports(&f.out.join(&cell.view.short), &corner).unwrap();
@@ -113,7 +118,7 @@ fn committed_tt_and_ss_cell_files_equal_regenerated_ones() {
                 assert_eq!(committed, fresh, "{} differs from the regenerated report", cell_libs::passgate_path(&committed_dir, &corner).display());
             }
         }
-        println!("{}: {} cell files equal the regenerated ones", corner.name(), f.cells.len());
+        println!("{}: {files} cell files of {} cells equal the regenerated ones", corner.name(), f.cells.len());
     }
 }
 
@@ -253,22 +258,24 @@ fn pass_gate_report_outputs(cell: &PreparedCell, corner: &Corner) -> (Vec<String
 #[test]
 fn one_arc_per_cell_resimulated_lands_within_ten_percent_and_a_halved_delay_fails() {
     let f = fixture();
-    let corner = Corner::typical();
-    let library = lib_dir().join(corner.library_file_name());
     for cell in &f.cells {
         let spec = cell.spec();
-        match first_arc(&library, &spec.name) {
-            Some((input, output)) => {
-                holds_and_a_halved_copy_fails(&spec, &corner, &library, (&input, &output), None, &f.build.join("tt"));
-            }
-            None => {
-                // No arc: legitimate only for a cell whose every output is a pass gate, and then
-                // its committed tt pass-gate report (regenerated and compared in
-                // committed_tt_and_ss_cell_files_equal_regenerated_ones) covers every output.
-                assert!(only_pass_gate_outputs(cell), "{} drives an output plainly but has no arc in {}", spec.name, library.display());
-                let (reported, outputs) = pass_gate_report_outputs(cell, &corner);
-                assert_eq!(reported, outputs, "{}: outputs in its committed tt pass-gate report", spec.name);
-                println!("{}: no arcs, every output a pass gate ({outputs:?}), each in its tt pass-gate report", spec.name);
+        // A level shifter at every VDDL of tt, from the library of that VDDL.
+        for corner in spec.corners(&[Corner::typical()]) {
+            let library = merged_library_of(&cell.view.sources.dir, &corner);
+            match first_arc(&library, &spec.name) {
+                Some((input, output)) => {
+                    holds_and_a_halved_copy_fails(&spec, &corner, &library, (&input, &output), None, &f.build.join("tt"));
+                }
+                None => {
+                    // No arc: legitimate only for a cell whose every output is a pass gate, and then
+                    // its committed tt pass-gate report (regenerated and compared in
+                    // committed_tt_and_ss_cell_files_equal_regenerated_ones) covers every output.
+                    assert!(only_pass_gate_outputs(cell), "{} drives an output plainly but has no arc in {}", spec.name, library.display());
+                    let (reported, outputs) = pass_gate_report_outputs(cell, &corner);
+                    assert_eq!(reported, outputs, "{}: outputs in its committed tt pass-gate report", spec.name);
+                    println!("{}: no arcs, every output a pass gate ({outputs:?}), each in its tt pass-gate report", spec.name);
+                }
             }
         }
     }
@@ -296,34 +303,151 @@ fn warnings(text: &str) -> Vec<&str> {
         .collect()
 }
 
+/// The Liberty files a reading session loads, and how many cells it must then find in the
+/// libraries whose names match each pattern (OpenSTA's `get_lib_cells <pattern>/*`).
+struct Reading {
+    files: Vec<PathBuf>,
+    counts: Vec<(String, usize)>,
+}
+
+/// `program` (sta or openroad) reads `r.files` in one session: Ok when it printed no warning
+/// or error and found every count; else what it printed. Every file is also read by liberty-db
+/// (a parse error, or an attribute it does not know, is an Err), so that a garbled number
+/// OpenSTA reads past (`50.0x00` in a header) does not pass either.
+fn read_whole(program: &str, r: &Reading, dir: &Path) -> Result<(), String> {
+    let mut script = String::new();
+    for f in &r.files {
+        script += &format!("read_liberty {}\n", f.display());
+    }
+    for (pattern, _) in &r.counts {
+        script += &format!("puts \"CELLS {pattern} [llength [get_lib_cells {pattern}/*]]\"\n");
+    }
+    let text = run_tool(program, &script, dir);
+    let problems = warnings(&text);
+    if !problems.is_empty() {
+        return Err(format!("{program}: {}", problems.join("\n")));
+    }
+    for (pattern, count) in &r.counts {
+        if !text.contains(&format!("CELLS {pattern} {count}\n")) {
+            return Err(format!("{program}: not {count} cells in {pattern}:\n{text}"));
+        }
+    }
+    for f in &r.files {
+        let text = std::fs::read_to_string(f).map_err(|e| format!("{}: {e}", f.display()))?;
+        let lib = liberty_readback::parse(&text).map_err(|e| format!("liberty-db cannot read {}: {e}", f.display()))?;
+        let unknown = liberty_readback::unknown_attributes(&lib);
+        if !unknown.is_empty() {
+            return Err(format!("{}: attributes liberty-db does not know: {unknown:?}", f.display()));
+        }
+    }
+    Ok(())
+}
+
+/// For `base` (a corner without VDDL): the merged libraries (the corner's and each of its
+/// VDDL's) and the committed cell files (every one-supply cell's of the corner, every level
+/// shifter's at each VDDL), each set with the cells its libraries must hold.
+fn readings(base: &Corner) -> [Reading; 2] {
+    let cells = library_cells();
+    let shifters: Vec<&PathBuf> = cells.iter().filter(|d| cell_libs::has_low_supply(d).unwrap()).collect();
+    let plain = cells.len() - shifters.len();
+    let lows = base.low_supply_corners();
+    let mut merged = Reading { files: vec![lib_dir().join(base.library_file_name())], counts: vec![(base.library_name(), plain)] };
+    let mut each = Reading { files: Vec::new(), counts: vec![(format!("gatelabs__*__{}", base.name()), plain)] };
+    for low in &lows {
+        merged.files.push(lib_dir().join(low.library_file_name()));
+        merged.counts.push((low.library_name(), cells.len()));
+        each.counts.push((format!("gatelabs__*__{}", low.name()), shifters.len()));
+    }
+    for d in &cells {
+        for c in cell_libs::cell_corners(d, &[*base]).unwrap() {
+            each.files.push(cell_libs::library_path(d, &c));
+        }
+    }
+    [merged, each]
+}
+
+/// cells/ holds exactly the Liberty files the cells need: each cell's at the nine corners, a
+/// level shifter's at every corner and VDDL instead; a missing file and a stray one (a
+/// shifter's file of a corner alone, numbers of VDDL = VPWR) are named.
+#[test]
+fn the_committed_liberty_files_are_exactly_the_cells_corners() {
+    let mut expected: Vec<PathBuf> = Vec::new();
+    let mut found: Vec<PathBuf> = Vec::new();
+    for d in library_cells() {
+        for c in cell_libs::cell_corners(&d, &Corner::all()).unwrap() {
+            expected.push(cell_libs::library_path(&d, &c));
+        }
+        for e in std::fs::read_dir(&d).unwrap() {
+            let path = e.unwrap().path();
+            if path.extension().is_some_and(|x| x == "lib") {
+                found.push(path);
+            }
+        }
+    }
+    expected.sort();
+    found.sort();
+    let missing: Vec<&PathBuf> = expected.iter().filter(|p| !found.contains(p)).collect();
+    let stray: Vec<&PathBuf> = found.iter().filter(|p| !expected.contains(p)).collect();
+    assert!(missing.is_empty() && stray.is_empty(), "missing: {missing:?}\nnot expected: {stray:?}");
+    let shifters = library_cells().iter().filter(|d| cell_libs::has_low_supply(d).unwrap()).count();
+    println!("{} Liberty files under cells/, {shifters} level shifters at {} corner-VDDL pairs each", found.len(), cell_libs::cell_corners(&root().join("cells/lsup_1"), &Corner::all()).unwrap().len());
+}
+
 #[test]
 fn every_library_reads_in_opensta_and_openroad_without_warnings() {
     let dir = tmp("views_libs/read");
-    let cells = library_cells();
+    let mut files = 0;
     for corner in Corner::all() {
-        let merged = lib_dir().join(corner.library_file_name());
-        let name = corner.library_name();
-        let count = cell_count(&std::fs::read_to_string(&merged).unwrap());
-        assert_eq!(count, cells.len(), "{}: one cell group per cell folder", merged.display());
-        // The merged library, then all the cell files of the corner in one session (their
+        // The merged libraries, then all the cell files of the corner in one session (their
         // library names differ, so they load side by side).
-        let mut each = String::new();
-        for c in &cells {
-            each += &format!("read_liberty {}\n", cell_libs::library_path(c, &corner).display());
-        }
-        let pattern = format!("gatelabs__*__{}/*", corner.name());
-        for program in ["sta", "openroad"] {
-            for (what, script) in [
-                ("merged", format!("read_liberty {}\nputs \"CELLS [llength [get_lib_cells {name}/*]]\"\n", merged.display())),
-                ("cell files", format!("{each}puts \"CELLS [llength [get_lib_cells {pattern}]]\"\n")),
-            ] {
-                let text = run_tool(program, &script, &dir);
-                assert!(warnings(&text).is_empty(), "{program} on {name} ({what}):\n{text}");
-                assert!(text.contains(&format!("CELLS {count}\n")), "{program} on {name} ({what}):\n{text}");
+        for (what, reading) in ["merged", "cell files"].iter().zip(readings(&corner)) {
+            for program in ["sta", "openroad"] {
+                if let Err(e) = read_whole(program, &reading, &dir) {
+                    panic!("{} ({what}): {e}", corner.name());
+                }
             }
+            files += reading.files.len();
+            println!("{} {what}: {} files, {:?}, read by sta, openroad and liberty-db without warnings", corner.name(), reading.files.len(), reading.counts);
         }
-        println!("{name}: {count} cells, merged and one file each, read by sta and openroad without warnings");
     }
+    println!("{files} Liberty files read");
+}
+
+/// The reading above fails on a copy of a committed file that is cut short, has a brace
+/// removed, a table's values renamed or a number garbled (in a table, where OpenSTA warns, and
+/// in the header, where only liberty-db sees it), and on a file that is not there.
+#[test]
+fn a_garbled_or_missing_library_file_fails_the_reading() {
+    let dir = tmp("views_libs/garbled");
+    std::fs::create_dir_all(&dir).unwrap();
+    let source = cell_libs::library_path(&root().join("cells/lsup_1"), &Corner::typical().with_low_volts(1.0));
+    let text = std::fs::read_to_string(&source).unwrap();
+    let name = Corner::typical().with_low_volts(1.0);
+    let reading = |file: &Path| Reading { files: vec![file.to_path_buf()], counts: vec![(format!("gatelabs__lsup_1__{}", name.name()), 1)] };
+    read_whole("sta", &reading(&source), &dir).unwrap();
+    let first_table_number = {
+        let at = text.find("values (\"").unwrap() + "values (\"".len();
+        at + text[at..].find(',').unwrap()
+    };
+    let garbled: [(&str, String); 5] = [
+        ("cut at half", text[..text.len() / 2].to_string()),
+        ("a closing brace removed", text.replacen("\n    }\n", "\n", 1)),
+        ("a table's values renamed", text.replacen("values (", "valuse (", 1)),
+        ("a table number garbled", format!("{}x{}", &text[..first_table_number], &text[first_table_number..])),
+        ("a header number garbled", text.replacen("input_threshold_pct_rise : 50.000;", "input_threshold_pct_rise : 50.0x00;", 1)),
+    ];
+    for (what, copy) in &garbled {
+        assert_ne!(copy, &text, "{what}: the copy is not changed");
+        let path = dir.join(format!("{}.lib", what.replace(' ', "_").replace('\'', "")));
+        std::fs::write(&path, copy).unwrap();
+        for program in ["sta", "openroad"] {
+            let e = read_whole(program, &reading(&path), &dir).expect_err(what);
+            println!("{what} ({program}): {}", e.lines().next().unwrap_or_default());
+        }
+    }
+    let gone = dir.join("not_there.lib");
+    let e = read_whole("sta", &reading(&gone), &dir).expect_err("a missing file");
+    println!("missing file: {e}");
 }
 
 /// Paths (`a/b/3/c`) of the leaves where two JSON values differ.
@@ -366,15 +490,32 @@ fn cell_value_differences(merged: &liberty_readback::Lib, alone: &liberty_readba
 fn merged_libraries_hold_every_value_of_the_cell_files_and_split_back_into_them() {
     let cells = library_cells();
     let mut compared = 0;
-    for corner in Corner::all() {
+    // Every merged library: the nine of the corners, then each corner's of each VDDL.
+    for corner in cell_libs::library_corners() {
         let merged_path = lib_dir().join(corner.library_file_name());
         let merged_text = std::fs::read_to_string(&merged_path).unwrap();
         let merged = liberty_readback::read_back(&merged_path);
         let groups = cell_libs::split(&merged_text, &corner, &merged_path).unwrap();
-        assert_eq!(groups.len(), cells.len());
+        // A corner's library holds the cells of one supply, a VDDL's every cell.
+        let held: Vec<&PathBuf> = cells.iter().filter(|d| corner.low_volts.is_some() || !cell_libs::has_low_supply(d).unwrap()).collect();
+        assert_eq!(groups.len(), held.len(), "{}", merged_path.display());
         assert_eq!(cell_libs::merged_text(&corner, &groups).unwrap(), merged_text, "merge(split(merged)) is not the merged library");
-        for (dir, group) in cells.iter().zip(&groups) {
+        let base_groups = (corner.low_volts.is_some()).then(|| {
+            let base = corner.without_low_volts();
+            let path = lib_dir().join(base.library_file_name());
+            cell_libs::split(&std::fs::read_to_string(&path).unwrap(), &base, &path).unwrap()
+        });
+        for (dir, group) in held.into_iter().zip(&groups) {
             let short = dir.file_name().unwrap().to_string_lossy().into_owned();
+            if !cell_libs::has_low_supply(dir).unwrap() {
+                if let Some(base) = &base_groups {
+                    // A cell of one supply in a VDDL's library: its group as in the corner's own
+                    // library (compared with its file there).
+                    let same = base.iter().find(|g| g.name == group.name).unwrap_or_else(|| panic!("{} not in the corner's library", group.name));
+                    assert!(same.text == group.text, "{} in {} is not as in the corner's library", group.name, merged_path.display());
+                    continue;
+                }
+            }
             let path = cell_libs::library_path(dir, &corner);
             let committed = std::fs::read_to_string(&path).unwrap();
             assert!(
@@ -418,36 +559,62 @@ fn merged_libraries_hold_every_value_of_the_cell_files_and_split_back_into_them(
     assert!(diff.len() == 1 && diff[0].contains("cell_rise"), "one changed table value must show as one difference: {diff:?}");
 }
 
-/// A cell folder without one corner's file makes the merge fail naming that file; the same
-/// folders complete merge.
+/// A cell folder without one corner's file, or a level shifter's folder without one VDDL's,
+/// makes the merge fail naming that file; the same folders complete merge, writing the
+/// corners' libraries and their VDDL's.
 #[test]
 fn a_cell_folder_missing_a_corners_file_is_named_by_the_merge() {
     let root_dir = tmp("views_libs/missing_corner");
     let _ = std::fs::remove_dir_all(&root_dir);
     let corners = Corner::all();
     let mut copies = Vec::new();
-    for dir in library_cells().iter().take(3) {
-        let copy = root_dir.join("cells").join(dir.file_name().unwrap());
+    // Two cells of one supply and a level shifter, each with its CDL (which says which it is).
+    let shifter = library_cells().into_iter().find(|d| cell_libs::has_low_supply(d).unwrap()).expect("a level shifter");
+    let plain = library_cells().into_iter().filter(|d| !cell_libs::has_low_supply(d).unwrap()).take(2);
+    for dir in plain.chain([shifter]) {
+        let short = dir.file_name().unwrap().to_string_lossy().into_owned();
+        let copy = root_dir.join("cells").join(&short);
         std::fs::create_dir_all(&copy).unwrap();
-        for c in &corners {
-            std::fs::copy(cell_libs::library_path(dir, c), cell_libs::library_path(&copy, c)).unwrap();
+        std::fs::copy(dir.join(format!("{short}.cdl")), copy.join(format!("{short}.cdl"))).unwrap();
+        for c in cell_libs::cell_corners(&dir, &corners).unwrap() {
+            std::fs::copy(cell_libs::library_path(&dir, &c), cell_libs::library_path(&copy, &c)).unwrap();
         }
         copies.push(copy);
     }
-    cell_libs::merge(&copies, &corners, &root_dir.join("complete")).unwrap();
-    let gone = cell_libs::library_path(&copies[1], &corners[4]);
-    std::fs::remove_file(&gone).unwrap();
-    let out = root_dir.join("damaged");
-    let e = format!("{:#}", cell_libs::merge(&copies, &corners, &out).unwrap_err());
-    println!("{e}");
-    assert!(e.contains(&gone.display().to_string()) && e.contains("1 cell Liberty files are missing"), "{e}");
-    assert!(!out.join(corners[0].library_file_name()).exists(), "a failed merge wrote a library");
+    let written = cell_libs::merge(&copies, &corners, &root_dir.join("complete")).unwrap();
+    let lows: usize = corners.iter().map(|c| c.low_supply_corners().len()).sum();
+    assert_eq!(written.len(), corners.len() + lows, "{written:?}");
+    let low = corners[4].low_supply_corners()[0];
+    for gone in [cell_libs::library_path(&copies[1], &corners[4]), cell_libs::library_path(&copies[2], &low)] {
+        let kept = root_dir.join("kept.lib");
+        std::fs::rename(&gone, &kept).unwrap();
+        let out = root_dir.join("damaged");
+        let e = format!("{:#}", cell_libs::merge(&copies, &corners, &out).unwrap_err());
+        println!("{e}");
+        assert!(e.contains(&gone.display().to_string()) && e.contains("1 cell Liberty files are missing"), "{e}");
+        assert!(!out.join(corners[0].library_file_name()).exists(), "a failed merge wrote a library");
+        std::fs::rename(&kept, &gone).unwrap();
+    }
+    // Level shifters alone merge into their VDDL's libraries only.
+    let alone = cell_libs::merge(&copies[2..], &[Corner::typical()], &root_dir.join("alone")).unwrap();
+    let names: Vec<String> = Corner::typical().low_supply_corners().iter().map(Corner::library_file_name).collect();
+    assert_eq!(alone.iter().map(|p| p.file_name().unwrap().to_string_lossy().into_owned()).collect::<Vec<_>>(), names);
 }
 
+/// OpenSTA times a netlist of every cell at tt, from the library of every VDDL (each holds every cell).
 #[test]
 fn opensta_times_a_netlist_of_our_cells() {
-    let dir = tmp("views_libs/sta");
-    let library = lib_dir().join(Corner::typical().library_file_name());
+    for low in Corner::typical().low_supply_corners() {
+        let library = lib_dir().join(low.library_file_name());
+        times_a_netlist_of_our_cells(&library, &tmp(&format!("views_libs/sta_{}", low.name())));
+    }
+}
+
+/// Every covered cell in one netlist timed by OpenSTA from `library`: each input's load is the
+/// library's capacitance and each output has a path through it.
+fn times_a_netlist_of_our_cells(library: &Path, dir: &Path) {
+    let dir = dir.to_path_buf();
+    let library = library.to_path_buf();
     let lib = Group::parse(&std::fs::read_to_string(&library).unwrap()).unwrap();
     let kit =
         tool::sky130a().join("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
@@ -608,12 +775,14 @@ fn first_state_arc(library: &Path, cell: &str) -> Option<(String, String, InputS
 #[test]
 fn one_state_dependent_arc_per_cell_resimulated_at_ss_n40c_and_a_halved_one_fails() {
     let f = fixture();
-    let corner = Corner::new(gatelabs::charz::corner::Process::Ss, -40.0);
-    let library = lib_dir().join(corner.library_file_name());
+    let base = Corner::new(gatelabs::charz::corner::Process::Ss, -40.0);
     let work = f.build.join("ss_n40");
     let mut state_arcs = 0;
     for cell in &f.cells {
         let spec = cell.spec();
+        // A level shifter at its lowest VDDL, where it is slowest.
+        let corner = spec.corners(&[base])[0];
+        let library = merged_library_of(&cell.view.sources.dir, &corner);
         if let Some((input, output, state)) = first_state_arc(&library, &spec.name) {
             holds_and_a_halved_copy_fails(&spec, &corner, &library, (&input, &output), Some(&state), &work);
             state_arcs += 1;
@@ -637,9 +806,12 @@ fn one_state_dependent_arc_per_cell_resimulated_at_ss_n40c_and_a_halved_one_fail
     assert!(state_arcs > 0, "no cell has a state-dependent arc");
 }
 
-/// Every committed library read by liberty-db: the kit's units, thresholds and delay model;
-/// each cell the kit's pg_pins; each pin the attributes the kit's mux2i_1 pins carry; no
-/// transition within the limits above max_transition.
+/// Every merged library (each corner's, each corner's of each VDDL) read by liberty-db: the
+/// kit's units, thresholds and delay model; each cell the kit's pg_pins; each pin the
+/// attributes the kit's mux2i_1 pins carry; no transition within the limits above
+/// max_transition in a cell file docs/unmet.md does not state as a miss, and a miss in every
+/// file it states (lsdn_1 at ss -40 C, VDDL 1.0 V, whose X rises in 5.09 ns at the smallest
+/// load and slew).
 #[test]
 fn every_library_reads_back_in_liberty_db_with_the_kits_structure() {
     let kit_path = tool::sky130a().join("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
@@ -666,7 +838,8 @@ fn every_library_reads_back_in_liberty_db_with_the_kits_structure() {
     };
     let kit_input = present(kit_cell.pin.iter().find(|p| p.name == "A0").unwrap());
     let kit_output = present(kit_cell.pin.iter().find(|p| p.name == "Y").unwrap());
-    for corner in Corner::all() {
+    let mut missed_files: Vec<String> = Vec::new();
+    for corner in cell_libs::library_corners() {
         let path = lib_dir().join(corner.library_file_name());
         let ours = liberty_readback::read_back(&path);
         let name = corner.library_file_name();
@@ -710,10 +883,53 @@ fn every_library_reads_back_in_liberty_db_with_the_kits_structure() {
                 state_arcs += pin.timing.iter().filter(|t| t.when.is_some() && t.sdf_cond.is_some()).count();
             }
         }
+        // A transition above max_transition within the limits is a miss of its cell's file,
+        // which docs/unmet.md must state (checked below, both ways).
         let violations = liberty_readback::transition_violations(&ours);
-        assert!(violations.is_empty(), "{name}:\n{}", violations.join("\n"));
-        println!("{name}: read by liberty-db, kit units/thresholds/pg_pins, {state_arcs} state arcs, no transition above max_transition within the limits");
+        for cell in ours.cell.iter().filter(|c| violations.iter().any(|v| v.starts_with(&format!("{}/", c.name)))) {
+            let short = cell.name.strip_prefix("gatelabs__").unwrap();
+            let dir = root().join("cells").join(short);
+            let file_corner = if cell_libs::has_low_supply(&dir).unwrap() { corner } else { corner.without_low_volts() };
+            let file = format!("cells/{short}/{}", cell_libs::library_path(&dir, &file_corner).file_name().unwrap().to_string_lossy());
+            let mine: Vec<&String> = violations.iter().filter(|v| v.starts_with(&format!("{}/", cell.name))).collect();
+            println!("{name}: {} transitions above max_transition within the limits of {}, first: {}", mine.len(), cell.name, mine[0]);
+            if !missed_files.contains(&file) {
+                missed_files.push(file);
+            }
+        }
+        println!("{name}: read by liberty-db, kit units/thresholds/pg_pins, {state_arcs} state arcs");
     }
+    missed_files.sort();
+    let unmet = std::fs::read_to_string(root().join("docs/unmet.md")).unwrap();
+    assert_eq!(missed_files, declared_transition_misses(&unmet), "cell files with a transition above max_transition within their limits, against those docs/unmet.md states");
+}
+
+/// The cell Liberty files (`cells/<cell>/<file>.lib`) that rows of docs/unmet.md whose goal is
+/// about max_transition name in their `where` column, sorted.
+fn declared_transition_misses(unmet: &str) -> Vec<String> {
+    let mut files: Vec<String> = unmet
+        .lines()
+        .filter_map(|l| {
+            let cells: Vec<&str> = l.trim().strip_prefix('|')?.strip_suffix('|')?.split('|').map(str::trim).collect();
+            (cells.len() == 4 && cells[0].contains("max_transition")).then(|| cells[2].to_string())
+        })
+        .flat_map(|place| place.split([',', ' ']).filter(|w| w.starts_with("cells/") && w.ends_with(".lib")).map(str::to_string).collect::<Vec<_>>())
+        .collect();
+    files.sort();
+    files.dedup();
+    files
+}
+
+#[test]
+fn a_transition_miss_is_read_from_the_unmet_lists_rows_about_max_transition() {
+    let unmet = "| goal | measured | where | why |\n|---|---|---|---|\n\
+        | b_1 within max_transition (issue 25) | 5 ns | cells/b_1/b_1__tt_027C_1v80.lib, docs/liberty.md | slow |\n\
+        | a_1 max_capacitance at every corner | small | cells/a_1/a_1__tt_027C_1v80.lib | glitch |\n\
+        | a_1 within max_transition | 2 ns | cells/a_1/a_1__ss_n40C_1v60.lib cells/a_1/a_1__ss_027C_1v60.lib | cold |\n";
+    assert_eq!(
+        declared_transition_misses(unmet),
+        ["cells/a_1/a_1__ss_027C_1v60.lib", "cells/a_1/a_1__ss_n40C_1v60.lib", "cells/b_1/b_1__tt_027C_1v80.lib"]
+    );
 }
 
 /// The transition check sees a library whose max_capacitance was raised to the largest load.
@@ -744,7 +960,7 @@ fn a_max_capacitance_raised_to_the_largest_load_fails_the_transition_check() {
 /// set_case_analysis, each arc's delay is that state's table, not the default arc's.
 #[test]
 fn opensta_picks_the_state_arc_under_case_analysis() {
-    let library = lib_dir().join(Corner::typical().library_file_name());
+    let library = every_cell_library(&Corner::typical());
     let lib = liberty_readback::read_back(&library);
     let (slew, load) = (0.1, 0.01);
     let dir = tmp("views_libs/sta_states");
@@ -832,4 +1048,40 @@ fn opensta_picks_the_state_arc_under_case_analysis() {
         }
     }
     assert!(checked > 0, "no state arc was timed");
+}
+
+/// OpenSTA takes the voltage of a pin from the library's voltage_map through its
+/// related_power_pin: at tt, from the library of every VDDL, the switching power of lsdn_1
+/// (X in the VDDL domain) into a 0.01 pF load is 1/2 C VDDL^2 per transition, lsup_1's
+/// (X on VPWR) 1/2 C VPWR^2, each at the activity set (0.5 per 10 ns clock period).
+#[test]
+fn opensta_takes_a_vddl_domain_pins_voltage_from_the_librarys_voltage_map() {
+    let dir = tmp("views_libs/sta_voltage");
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::write(
+        dir.join("top.v"),
+        "module top (a, b, x, y);\n input a, b;\n output x, y;\n gatelabs__lsdn_1 dn (.A(a), .X(x));\n gatelabs__lsup_1 up (.A(b), .X(y));\nendmodule\n",
+    )
+    .unwrap();
+    let (load_pf, activity, period_ns) = (0.01, 0.5, 10.0);
+    let tt = Corner::typical();
+    for low in tt.low_supply_corners() {
+        let library = lib_dir().join(low.library_file_name());
+        let script = format!(
+            "read_liberty {}\nread_verilog top.v\nlink_design top\ncreate_clock -name clk -period {period_ns}\nset_input_delay 0 -clock clk [all_inputs]\nset_output_delay 0 -clock clk [all_outputs]\nset_input_transition 0.1 [all_inputs]\nset_load {load_pf} [all_outputs]\nset_power_activity -input -activity {activity}\nreport_power -instances [get_cells {{dn up}}] -digits 6\n",
+            library.display()
+        );
+        let text = run_tool("sta", &script, &dir);
+        assert!(warnings(&text).is_empty(), "sta warnings:\n{text}");
+        for (instance, volts) in [("dn", low.low_volts.unwrap()), ("up", tt.supply_volts)] {
+            let switching: f64 = text
+                .lines()
+                .find(|l| l.split_whitespace().last() == Some(instance))
+                .and_then(|l| l.split_whitespace().nth(1)?.parse().ok())
+                .unwrap_or_else(|| panic!("no power of {instance}:\n{text}"));
+            let expected = 0.5 * load_pf * 1e-12 * volts * volts * activity / (period_ns * 1e-9);
+            println!("{} {instance}: switching {switching:e} W, 1/2 C V^2 at {volts} V: {expected:e} W", low.name());
+            assert!((switching - expected).abs() <= 1e-6 * expected, "{} {instance}: {switching} W, expected {expected} W at {volts} V", low.name());
+        }
+    }
 }

@@ -76,7 +76,7 @@ pub fn cell_folders(cells_root: &Path) -> (Vec<PathBuf>, Vec<String>) {
 }
 
 /// The committed cell Liberty files of [`library_cells`] merged into one library per corner
-/// (what `make libs` writes to build/lib), once per test binary.
+/// and one per corner and VDDL (what `make libs` writes to build/lib), once per test binary.
 pub fn merged_lib_dir() -> PathBuf {
     static DIR: std::sync::OnceLock<PathBuf> = std::sync::OnceLock::new();
     DIR.get_or_init(|| {
@@ -87,6 +87,21 @@ pub fn merged_lib_dir() -> PathBuf {
         dir
     })
     .clone()
+}
+
+/// The merged library of `corner` that holds every cell: the one of its lowest VDDL (the
+/// level shifters there, every other cell as in the corner's own library).
+pub fn every_cell_library(corner: &gatelabs::charz::corner::Corner) -> PathBuf {
+    let low = corner.low_supply_corners()[0];
+    merged_lib_dir().join(low.library_file_name())
+}
+
+/// The merged library that holds `cell_dir`'s cell at `corner` (a corner with a VDDL for a
+/// level shifter, without for any other cell).
+pub fn merged_library_of(cell_dir: &Path, corner: &gatelabs::charz::corner::Corner) -> PathBuf {
+    let low = gatelabs::views::cell_libs::has_low_supply(cell_dir).unwrap();
+    assert_eq!(low, corner.low_volts.is_some(), "{} at {}", cell_dir.display(), corner.name());
+    merged_lib_dir().join(corner.library_file_name())
 }
 
 #[test]

@@ -18,7 +18,7 @@ use views_support::{covered_cells, root};
 #[test]
 fn verilog_models_match_the_liberty_functions_on_every_vector() {
     let work = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("views_verilog");
-    let library = views_support::merged_lib_dir().join(Corner::typical().library_file_name());
+    let library = views_support::every_cell_library(&Corner::typical());
     let lib = Group::parse(&std::fs::read_to_string(&library).unwrap()).unwrap();
     for dir in covered_cells() {
         let view = CellView::load(&dir, &work).unwrap();
