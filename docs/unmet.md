@@ -19,6 +19,7 @@ No release is cut while a row stands here.
 | OpenSTA within the chains' simulated CIN -> COUT | 59-64 % under the simulated rise of fa16_1's TG carry chain | docs/m2_chains.md | per-arc Liberty cannot see eight transmission gates in series as one RC line; the lab sheet says to buffer every 4 bits |
 | every M3 LEF with the VDDL met2 strip (issue 15) | isolo_1 and isohi_1 have none | cells/isolo_1/isolo_1.lef, cells/isohi_1/isohi_1.lef | they work in one domain (VPWR) and draw no VDDL |
 | ha_1 COUT max_capacitance of the same order at every corner (issue 25) | 0.00054 pF at tt_027C and 0.00055 pF at tt_n40C, against 0.049-0.114 pF at the other seven corners | cells/ha_1/ha_1__tt_027C_1v80.lib, docs/liberty.md | A->COUT fall passes A's slew on to COUT: at the 1.5 ns input slew its tt fall_transition is 1.59 ns at the smallest loads and falls with load, to 1.50 ns only at 0.025 pF, while the other corners' stay under 1.5 ns; not studied further in issue 25's first part |
+| every level shifter's output within max_transition at its max_capacitance at every corner and VDDL (issue 25) | lsdn_1 at ss -40 C, VDDL 1.0 V: X rises in 5.09 ns (20-80 % of VDDL; cell_rise 4.35 ns) at the smallest load (0.0005 pF) and slew (0.01 ns), against max_transition 1.5 ns; its library states max_capacitance 0.0005 pF, which no load meets. At every other corner and VDDL each shifter meets it (lsdn_1's least max_capacitance there: 0.00089 pF at tt -40 C, VDDL 1.0 V) | cells/lsdn_1/lsdn_1__ss_n40C_1v60_vddl1v00.lib, docs/liberty.md | X is pulled up by the output inverter's hvt pfet, whose gate drive is VDDL alone: 1.0 V at the slow, cold corner is the point where the crossing sweep's slowest flip is this same edge (27.4 ns, docs/m3.md); the cell shifts there, far slower than the library's limit allows |
 | CI run within 30 minutes on two cores (issue 24) | 2209 s at 59a51df (`taskset -c 0,1`, fresh clone, empty home): set-up 189 s, build 302 s, integration tests 1243 s, block flows 463 s; 2825 s at a74424c an hour later, the same work taking 28 % more CPU | docs/bench/ci.md | what is left is simulation and DRC itself: the Liberty regeneration of every cell at tt and ss (828 CPU s), the level shifters' flip sweeps, Magic per placement, the chains' simulations and the ORFS runs |
 | CI per added row cell <= 30 s (issue 24) | 49 s: its lab's grader cases 14.9 s, abutment pairs 11.0 s, characterization 10.1 s, allcells blocks 11.6 s | docs/bench/ci.md | one grading batch, one abutment deck run and one characterization pool share per cell |
 | CI per added full adder <= 90 s (issue 24) | 226 s: characterization 109 s (1788 transients a corner for fa28_1), its chain's simulations in the chain block 61 s, a row cell's other 39 s, its adder-bench line 16.4 s | docs/bench/ci.md | a full adder's Liberty at tt and ss and its chain's 103-vector simulations are simulation itself |
