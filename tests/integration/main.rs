@@ -10,6 +10,7 @@ mod blocks_common;
 mod build_cli;
 mod charz_cells;
 mod charz_inv;
+mod charz_shifter_vddl;
 mod charz_support;
 mod charz_worst_state;
 mod charz_units;
