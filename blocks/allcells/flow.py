@@ -41,10 +41,10 @@ import xml.etree.ElementTree as ET
 
 sys.dont_write_bytecode = True  # no __pycache__ beside the sources: runs write only under build/
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "common"))
-from blockflow import (KIT, KIT_LIB, OURS, POWER_PINS, ROW_H, SITE_W, TIMES,  # noqa: E402
+from blockflow import (KIT, OURS, POWER_PINS, ROW_H, SITE_W, TIMES,  # noqa: E402
                        committed_copy, cores_available, damage_lef, exit_status, floorplan, found_faults, gds_top_cells,
-                       lib_cell_pins, log, log_times_and_checks, parse_lef_macro, passed, route_and_sign_off, run,
-                       write_config)
+                       lib_cell_pins, log, log_times_and_checks, parse_lef_macro, passed, route_and_sign_off,
+                       sta, write_config)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(HERE))
@@ -349,45 +349,6 @@ def magic_markers(path):
 
 
 # ---------------------------------------------------------------------------------------------
-# timing
-# ---------------------------------------------------------------------------------------------
-def sta(work, res, lib):
-    """OpenSTA on the routed block, its report written to work/timing.rpt; the check cannot run
-    without the report or its wns line."""
-    so = f"{work}/signoff"
-    tcl = f"""
-read_liberty {KIT_LIB}
-read_liberty {lib}
-read_verilog {res}/6_final.v
-link_design {DESIGN}
-read_sdc {res}/6_final.sdc
-read_spef {res}/6_final.spef
-puts "==== allcells: OpenSTA, kit tt_025C_1v80 + gatelabs__tt_027C_1v80 Liberty, SPEF from OpenRCX ===="
-report_checks -path_delay max -group_path_count 1 -fields {{slew cap input_pins}} -digits 3
-report_checks -path_delay min -digits 3
-report_wns -digits 3
-report_tns -digits 3
-report_check_types -max_slew -max_capacitance -violators
-puts "==== end ===="
-"""
-    open(f"{so}/sta.tcl", "w").write(tcl)
-    run("opensta", ["sta", "-no_splash", "-exit", f"{so}/sta.tcl"], f"{work}/logs/sta.log")
-    txt = open(f"{work}/logs/sta.log", errors="replace").read()
-    m = re.search(r"^==== allcells.*?^==== end ====$", txt, re.M | re.S)
-    if not m:
-        return ("opensta", None, "no report between the ==== lines in logs/sta.log")
-    open(f"{work}/timing.rpt", "w").write(m.group(0) + "\n")
-    wns = re.search(r"^wns\s+(?:max\s+)?([-\d.]+)", m.group(0), re.M)
-    if not wns:
-        return ("opensta", None, "no `wns` line in logs/sta.log")
-    errs = [l for l in txt.splitlines() if l.startswith("Error") or "[ERROR" in l]
-    unconstrained = "No paths found" in txt
-    ok = not errs and not unconstrained and float(wns.group(1)) >= 0
-    return ("opensta", ok, f"wns {wns.group(1)}" + ("; " + errs[0] if errs else "") +
-            ("; No paths found (unconstrained)" if unconstrained else ""))
-
-
-# ---------------------------------------------------------------------------------------------
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cells", default=f"{HERE}/cells.txt", help="list of our cells (names without gatelabs__)")
@@ -500,7 +461,7 @@ def main():
                        "klayout drc": klayout_markers(f"{work}/signoff/klayout_drc.lyrdb")}
             checks = [(n, o, d + " | by group: " + markers_by_group(markers[n], groups, boxes))
                       if o is False and n in markers else (n, o, d) for n, o, d in checks]
-        checks.append(sta(work, res, lib))
+        checks.append(sta(work, res, DESIGN, [lib], "kit tt_025C_1v80 + gatelabs__tt_027C_1v80 Liberty, SPEF from OpenRCX"))
         if a.timing_report:
             checks.append(committed_copy([(os.path.abspath(a.timing_report), f"{work}/timing.rpt")], checks, a.refresh))
 

@@ -519,6 +519,42 @@ def route_and_sign_off(work, design, cfg, nproc, cdls, pex=False):
     return checks, res, True
 
 
+def sta(work, res, design, libs, title):
+    """OpenSTA on the routed block (6_final.v, .sdc and the SPEF from OpenRCX) with the kit's tt library
+    and our `libs`, its report (headed `==== <design>: OpenSTA, <title> ====`) written to
+    work/timing.rpt; the check cannot run without the report or its wns line."""
+    so = f"{work}/signoff"
+    reads = "".join(f"read_liberty {lib}\n" for lib in [KIT_LIB] + list(libs))
+    tcl = f"""
+{reads}read_verilog {res}/6_final.v
+link_design {design}
+read_sdc {res}/6_final.sdc
+read_spef {res}/6_final.spef
+puts "==== {design}: OpenSTA, {title} ===="
+report_checks -path_delay max -group_path_count 1 -fields {{slew cap input_pins}} -digits 3
+report_checks -path_delay min -digits 3
+report_wns -digits 3
+report_tns -digits 3
+report_check_types -max_slew -max_capacitance -violators
+puts "==== end ===="
+"""
+    open(f"{so}/sta.tcl", "w").write(tcl)
+    run("opensta", ["sta", "-no_splash", "-exit", f"{so}/sta.tcl"], f"{work}/logs/sta.log")
+    txt = open(f"{work}/logs/sta.log", errors="replace").read()
+    m = re.search(r"^==== %s:.*?^==== end ====$" % re.escape(design), txt, re.M | re.S)
+    if not m:
+        return ("opensta", None, "no report between the ==== lines in logs/sta.log")
+    open(f"{work}/timing.rpt", "w").write(m.group(0) + "\n")
+    wns = re.search(r"^wns\s+(?:max\s+)?([-\d.]+)", m.group(0), re.M)
+    if not wns:
+        return ("opensta", None, "no `wns` line in logs/sta.log")
+    errs = [l for l in txt.splitlines() if l.startswith("Error") or "[ERROR" in l]
+    unconstrained = "No paths found" in txt
+    ok = not errs and not unconstrained and float(wns.group(1)) >= 0
+    return ("opensta", ok, f"wns {wns.group(1)}" + ("; " + errs[0] if errs else "") +
+            ("; No paths found (unconstrained)" if unconstrained else ""))
+
+
 def drc_check(name, count, categories):
     """A DRC check from the error count of a report read whole."""
     return (name, count == 0, f"{count} errors" + (f"; {categories}" if categories else ""))

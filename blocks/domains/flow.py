@@ -7,6 +7,10 @@ of the merged 6_final.gds: Magic drc(full), the kit KLayout deck, Magic extracti
 
 The netlist is domains.v (kit cells drive the M3 cells' inputs and read their outputs; a_l is in
 the VDDL domain). The VDDL band (vddl_band.tcl) is why the placement is steered, not fenced.
+
+The block's low domain runs at VDDL = 1.2 V (--vddl): ORFS and OpenSTA read our library of that VDDL,
+build/lib/gatelabs__tt_027C_1v80_vddl1v20.lib from `make libs`, whose level shifters were characterized
+with VDDL at 1.2 V; OpenSTA times the routed block with it (work/timing.rpt, SPEF from OpenRCX).
 Shared ORFS and sign-off steps: blocks/common/blockflow.py. Every verdict is parsed from tool
 output (ORFS, netgen and klayout exit 0 on failure).
 
@@ -30,7 +34,7 @@ sys.dont_write_bytecode = True  # no __pycache__ beside the sources: runs write 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "common"))
 from blockflow import (OURS, ROW_H, SITE_W, TIMES, cores_available, damage_lef, exit_status,  # noqa: E402
                        found_faults, gds_top_cells, klayout_drc, log, log_times_and_checks, magic, netgen_lvs,
-                       parse_lef_macro, passed, route_and_sign_off, write_config)
+                       parse_lef_macro, passed, route_and_sign_off, sta, write_config)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(HERE))
@@ -38,6 +42,12 @@ DESIGN = "domains"
 # Every M3 cell; the ones with a VDDL pin go on the strap.
 M3_CELLS = ["lsup_1", "lsup_2", "lsdn_1", "lsiso_1", "isolo_1", "isohi_1"]
 DBL_H = 2 * ROW_H
+# The voltage the block's low domain (the VDDL net) runs at, V: one of the VDDL our level shifters are
+# characterized at (charz::corner::LOW_SUPPLY_VOLTS). 1.2 V is the lowest of them at which lsdn_1 may drive
+# the block's VDDL net a_l, three up-shifter inputs of 0.0045 pF each plus wire (0.019 pF routed), at tt: its
+# max_capacitance is 0.041 pF at 1.2 V and 0.0114 pF at 1.0 V (cells/lsdn_1/lsdn_1__tt_027C_1v80_vddl1v*.lib;
+# at 1.0 V OpenSTA reports a_l's slew, 2.28 ns, and lsdn_1's load over their limits).
+VDDL_VOLTS = 1.2
 # Core: one gatelabs_dbl row must hold the four VDDL cells (33 um) between the kit's staggered taps
 # (14 um apart in each unithd row, so a double-height cell has about 13 um between them).
 CORE_W, CORE_H = 60.26, 43.52
@@ -201,7 +211,10 @@ def band_geometry(def_text, vddl_insts):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--root", default=REPO, help="tree holding build/cells/, build/lib/ and cells/")
-    ap.add_argument("--lib", default=None, help="our Liberty (default <root>/build/lib/gatelabs__tt_027C_1v80.lib, from make libs)")
+    ap.add_argument("--vddl", type=float, default=VDDL_VOLTS,
+                    help="the voltage the block's VDDL domain runs at (default %(default)s V): picks the library")
+    ap.add_argument("--lib", default=None, help="our Liberty (default <root>/build/lib/gatelabs__tt_027C_1v80_vddl<V>.lib "
+                    "for the --vddl V, from make libs)")
     ap.add_argument("--work", default=None, help="work folder (default <repo>/build/blocks/domains/<tag>)")
     ap.add_argument("--tag", default="real")
     ap.add_argument("--damage", default=None, metavar="vddl-short|lef-pin[:CELL:PIN]",
@@ -215,13 +228,14 @@ def main():
 
     t_all = time.time()
     root = os.path.abspath(a.root)
-    lib = os.path.abspath(a.lib or f"{root}/build/lib/gatelabs__tt_027C_1v80.lib")
+    vddl_name = "vddl" + f"{a.vddl:.2f}".replace(".", "v")
+    lib = os.path.abspath(a.lib or f"{root}/build/lib/gatelabs__tt_027C_1v80_{vddl_name}.lib")
     work = os.path.abspath(a.work or f"{REPO}/build/blocks/domains/{a.tag}")
     if os.path.isdir(work):
         shutil.rmtree(work)
     os.makedirs(f"{work}/signoff")
     os.makedirs(f"{work}/logs")
-    log(f"domains block flow: root {root}, work {work}")
+    log(f"domains block flow: root {root}, work {work}, VDDL {a.vddl:.2f} V, our Liberty {lib}")
 
     unknown = [c for c in a.without if c not in M3_CELLS]
     if unknown:
@@ -291,6 +305,8 @@ def main():
         widths = {OURS + n: d["mac"]["w"] for n, d in info.items()}
         checks.append(("placement", *band_check(def_text, vddl, dbl, widths)))
         band = band_geometry(def_text, vddl)
+        checks.append(sta(work, res, DESIGN, [lib], f"kit tt_025C_1v80 + {os.path.basename(lib)[:-4]} Liberty "
+                          f"(VDDL {a.vddl:.2f} V), SPEF from OpenRCX"))
         checks.append(("vddl strap", band is not None,
                        "met2 y %.3f-%.3f um from x %.2f" % band["strap"] if band else "no VDDL met2 stripe in 6_final.def"))
         pwr_path = f"{work}/signoff/top_pwr.v"
