@@ -149,7 +149,8 @@ cells/lsup_1` runs the same sweep and prints flip times and static current). Mea
 and what is left: `docs/m3.md`.
 `make domains` (`blocks/domains/`, in `make test`) places the M3 cells among kit cells with
 OpenROAD on mixed unithd/double rows, a VDDL strap on met2 with its own pin, and signs off the
-merged GDS. The builder refuses a cell with a signal pin a block router cannot get out of
+merged GDS; its VDDL domain runs at 1.2 V, and OpenSTA times it with the library of that VDDL.
+The builder refuses a cell with a signal pin a block router cannot get out of
 (`Layout::pin_exit`; `docs/m3.md`, "Placement in context").
 
 ## Seeds
@@ -196,8 +197,11 @@ input vector (or every ordered pair) rather than a sample.
   extracted netlists, with state-dependent arcs (`when`/`sdf_cond`) beside the worst-case
   default arcs and limits derived from max_transition (docs/liberty.md). `make temps`
   regenerates all nine corners; `make temps CELLS=<cell>` rewrites only that cell's files.
-  `make libs` merges them into one library per corner, `build/lib/gatelabs__<corner>.lib`
-  (not committed), for OpenROAD, OpenSTA and the blocks.
+  A level shifter (lsup_1, lsup_2, lsiso_1, lsdn_1) has one file per corner and VDDL instead,
+  `<cell>__<corner>_vddl<volts>.lib` (VDDL 1.0-1.8 V in 0.2 V steps, never above the corner's
+  VPWR). `make libs` merges them into one library per corner, `build/lib/gatelabs__<corner>.lib`
+  (the cells of one supply), and one per corner and VDDL, `gatelabs__<corner>_vddl<volts>.lib`
+  (every cell, the shifters at that VDDL), not committed, for OpenROAD, OpenSTA and the blocks.
 - `blocks/allcells/`: every row cell placed and routed by OpenROAD (ORFS, sky130hd) among kit
   cells, then Magic/KLayout DRC, LVS and OpenSTA on the merged GDS (`make block`); the
   `abutted` variant (`blocks/allcells/run.sh abutted`) places our cells abutting each other

@@ -4,7 +4,8 @@ Each cell's Liberty lives in its own folder, one file per corner:
 `cells/<cell>/<cell>__<corner>.lib` (nine corners, `make temps`), written by
 `src/charz/liberty.rs` from our own ngspice runs on the Magic-extracted netlists (models:
 docs/models.md). Cells without plain logic (tg_1) keep their pass-gate report per corner
-beside it, `cells/<cell>/<cell>__<corner>.passgate.json`.
+beside it, `cells/<cell>/<cell>__<corner>.passgate.json`. A level shifter has one file per
+corner and VDDL instead (below, "Level shifters: one library per VDDL").
 
 ## One file per cell, merged per corner
 
@@ -16,7 +17,7 @@ one cell group. `gatelabs characterize cells/<cell> --all-corners` (or
 never edits the same file.
 
 Tools that want all cells at a corner (OpenROAD and OpenSTA in the blocks, the tests)
-read `build/lib/gatelabs__<corner>.lib`, made by `make libs` (`gatelabs liberty-merge
+read `build/lib/gatelabs__<corner>.lib` (with level shifters, the library of their VDDL, below), made by `make libs` (`gatelabs liberty-merge
 cells/* --out build/lib`, `src/views/cell_libs.rs`) and not committed: the writer's header for the
 union of the cells' supplies and table sizes, then the cell groups sorted by name. That's the
 same text the characterizer writes for all cells at once. The merge checks that each header is
@@ -33,6 +34,76 @@ table) must be equal. Splitting the merged library must give the committed files
 byte for byte, and a copy of a cell file with one table value changed must show up as exactly that
 difference. Both OpenSTA and OpenROAD must read every merged library and every cell file without
 warnings. A merge must name a missing cell file.
+
+## Level shifters: one library per VDDL
+
+A level shifter (a cell whose CDL has the pin VDDL: lsup_1, lsup_2, lsiso_1, lsdn_1) works
+between two supplies, and its delays depend on both: lsup_1 A->X at tt, the smallest slew and
+load, is 0.046 / 0.230 ns (rise / fall) with VDDL at 1.8 V and 0.225 / 1.290 ns at 1.0 V. Its
+corner therefore fixes VDDL too, and each (corner, VDDL) has a library of its own:
+`cells/<cell>/<cell>__<corner>_vddl<volts>.lib`, e.g. `lsup_1__tt_027C_1v80_vddl1v20.lib`,
+library `gatelabs__lsup_1__tt_027C_1v80_vddl1v20`, operating conditions
+`tt_027C_1v80_vddl1v20`. The name carries the second supply as the kit names its multi-supply
+libraries (`<corner>_<volts>_<volts>`), after the supply pin it sets. A shifter has no file of
+the corner alone: those held VDDL = VPWR, the only VDDL they were characterized at before.
+
+Which VDDL: the specification's range, "VDDL 1.0 to 1.8 V into VDDH 1.8 V" (section 6, "M3:
+domain-crossing labs", 6.1), at 1.0, 1.2, 1.4, 1.6 and 1.8 V (`charz::corner::LOW_SUPPLY_VOLTS`,
+the flip sweep's values, docs/m3.md), each at every corner whose VPWR it does not exceed. VDDL is
+the supply shifted up from (or, for lsdn_1, down to) and never above VDDH (6.1); above VPWR an
+up-shifter would shift down. So tt (1.80 V) and ff (1.95 V) have all five, ss (1.60 V) four:
+1.0-1.6 V. 42 files a shifter, 168 in all.
+
+What changes in characterization (`src/charz/deck.rs`, `procedures.rs`): VDDL is driven by a
+source of its own at the corner's VDDL, not tied to VPWR. Every pin is in one domain: an
+up-shifter's data inputs (A) in VDDL, its isolation enable (lsiso_1's SLEEP) and outputs in VPWR;
+lsdn_1's input in VPWR, its output X in VDDL. An input swings from 0 to its domain's supply, and
+every threshold is a fraction of the supply of the pin it is measured on, as the library header
+says (50 % for delays, 20-80 % for slews): lsup_1's delay runs from A's VDDL/2 to X's VPWR/2,
+lsdn_1's from A's VPWR/2 to X's VDDL/2. An input's capacitance is its charge over its own
+domain's supply; internal energy is the energy both supplies deliver minus 1/2 C V^2 of the load
+at the output's supply; leakage is both supplies' current times their voltage. An arc simulation
+whose output edge has not completed at its stop is run again with a stop four times longer, up to
+four times (`procedures::SETTLE_RETRIES`): at low VDDL the shifters are far slower than the
+settling window assumes (lsdn_1's X at tt, VDDL 1.0 V, 0.18 pF: 15.2 ns delay, 21.4 ns
+transition against a 14 ns window; the up-shifters' fall at ss -40 C, VDDL 1.0 V: 21.6-21.8 ns
+at the smallest load). No cell's edge was short of complete after those retries.
+
+What the library says (`src/charz/liberty.rs`): `voltage_map ("VDDL", <VDDL>)` beside VPWR at the
+corner's supply; `pg_pin ("VDDL")` primary_power, `is_level_shifter`, `level_shifter_type`
+(LH, or HL for lsdn_1), `std_cell_main_rail` on VPWR as before; every shifter pin states its
+level as multi-voltage flows read it, `input_signal_level` on inputs (VDDL on an up-shifter's A,
+VPWR on lsiso_1's SLEEP and on lsdn_1's A) and `output_signal_level` on outputs (VPWR, or VDDL on
+lsdn_1's X), with `related_power_pin` the same supply. OpenSTA 3.1 takes a pin's voltage from
+`voltage_map` through its `related_power_pin` (its switching power of lsdn_1's X is 1/2 C VDDL^2
+per transition, checked at every VDDL by `views_libs`); it does not use the signal levels.
+max_capacitance follows from each VDDL's own tables: lsdn_1's X at tt is 0.0114 pF at 1.0 V and
+0.142 pF at 1.8 V.
+
+Merged (`make libs`, `gatelabs liberty-merge`): `build/lib/gatelabs__<corner>.lib` holds the
+cells of one supply, and each `build/lib/gatelabs__<corner>_vddl<volts>.lib` every cell, the
+shifters at that VDDL (the other cells' groups as in the corner's library). A design whose low
+domain runs at 1.2 V reads the `_vddl1v20` library of its corner: blocks/domains does
+(docs/m3.md, "Placement in context"). The merge tells a shifter by the VDDL pin of its CDL and
+names every missing file, a VDDL's as a corner's.
+
+One miss (docs/unmet.md): lsdn_1 at ss -40 C with VDDL 1.0 V shifts, but its X rises in 5.09 ns
+at the smallest load and slew, above max_transition 1.5 ns, so its max_capacitance (the smallest
+load, 0.0005 pF) is met by no load. `views_libs` requires every transition above max_transition
+within the limits to be in a file docs/unmet.md names, and every file it names to have one.
+
+Checks (`tests/integration/views_libs.rs`, `m3_lsup.rs`, `charz_shifter_vddl.rs`): CI regenerates
+every shifter at tt_027C_1v80 and ss_125C_1v60 at each VDDL and compares with the committed files,
+re-simulates one arc per shifter and VDDL at tt, reads every committed file (cells/ must hold
+exactly the expected ones) with OpenSTA, OpenROAD and liberty-db, and fails a copy cut short,
+missing a brace, with a table renamed or a number garbled, or missing; every VDDL library maps
+VDDL at its value and carries the signal levels above. The regression case of issue 25
+simulates lsup_1 at tt with VDDL 1.0 V by a deck of its own: cell_rise and cell_fall at [3][3]
+agree with `lsup_1__tt_027C_1v80_vddl1v00.lib` within 0.1 % (limit 5 %), while the library of
+VDDL = VPWR (what `lsup_1__tt_027C_1v80.lib` held) is 60.1 % and 76.6 % short. Numbers from
+`make temps CELLS="lsup_1 lsup_2 lsiso_1 lsdn_1"` on 2026-12-18 (commit 914acd4) and
+`cargo test --release --test integration charz_shifter_vddl::` on d001a2e and, for the old file,
+on the same test pointed at f0039af's file.
 
 ## State-dependent arcs
 

@@ -201,9 +201,14 @@ VPWR, and on the input `input_signal_level : "VDDL"`, `level_shifter_data_pin`,
 Isolation cells (an input named SLEEP, like the kit's lpflow_inputiso cells):
 `is_isolation_cell`, `isolation_cell_enable_pin` on SLEEP, `isolation_cell_data_pin` on A;
 lsiso_1 carries both sets, its SLEEP relating to VPWR.
-Like the kit (LOWLVPWR = 1.8 V in its tt library), VDDL is characterized at the corner's
-supply voltage; the VDDL range is covered by the sweep above. OpenSTA reads every file
-(tests/integration/views_libs.rs).
+Each shifter is characterized at every VDDL of the sweep above that the corner's VPWR allows
+(1.0-1.8 V at tt and ff, 1.0-1.6 V at ss), one library per corner and VDDL,
+`cells/<cell>/<cell>__<corner>_vddl<volts>.lib`, with `voltage_map ("VDDL", <volts>)`, the
+inputs of the VDDL domain driven from 0 to VDDL and every threshold at its own pin's supply
+(docs/liberty.md, "Level shifters: one library per VDDL"). Until issue 25 it was characterized
+at VDDL = VPWR only, like the kit (LOWLVPWR = 1.8 V in its tt library): at tt, the smallest
+slew and load, lsup_1's delays at VDDL 1.0 V are 4.9 (rise) and 5.6 (fall) times those at 1.8 V. OpenSTA reads
+every file (tests/integration/views_libs.rs).
 
 ## Placement in context
 
@@ -212,6 +217,24 @@ ORFS (sky130hd) block, `blocks/domains/domains.v`. Kit cells drive every input o
 read every output: `buf_1` -> lsdn_1 -> the VDDL-domain net `a_l` -> lsup_1, lsup_2 (and lsiso_1)
 -> `nand2_1` / `buf_2`; `sleep` through a `buf_1` to the SLEEP pins; `inv_1` -> isolo_1 -> `inv_1`;
 lsup_1 -> isohi_1 -> `buf_1`. VDDL is its own supply net and block pin, never VPWR.
+
+The block's VDDL domain runs at 1.2 V (`flow.py --vddl`, default 1.2): ORFS and OpenSTA read
+`build/lib/gatelabs__tt_027C_1v80_vddl1v20.lib`, and OpenSTA times the routed block with the
+SPEF from OpenRCX (`timing.rpt` in the work folder; the check needs its report and wns >= 0).
+1.2 V is the lowest VDDL of the five at which lsdn_1 can drive `a_l` (three up-shifter inputs
+and wire, 0.019 pF routed) within its max_capacitance at tt: 0.041 pF at 1.2 V, 0.0114 pF at
+1.0 V. Before, the block read the library of VDDL = VPWR. The same routed block (`run.sh test`
+on 0099e2b, 2026-12-18, PASS in 68 s pinned to two cores) timed with each library, worst path:
+
+| our Liberty | worst path (max) | lsdn_1 A->X | a_l slew | lsup_1 A->X | arrival | max slew / cap violations |
+|---|---|---|---|---|---|---|
+| gatelabs__tt_027C_1v80 of f0039af (VDDL = VPWR) | in_a fall -> lsdn_1 -> lsup_1 -> isohi_1 -> out_hi | 0.179 ns | 0.141 ns | 0.326 ns | 0.901 ns | none |
+| gatelabs__tt_027C_1v80_vddl1v80 | the same | 0.179 ns | 0.141 ns | 0.326 ns | 0.901 ns | none |
+| gatelabs__tt_027C_1v80_vddl1v20 (the block's) | in_a rise -> lsdn_1 -> lsup_1 -> isohi_1 -> out_hi | 0.579 ns | 0.691 ns | 0.559 ns | 1.521 ns | none |
+| gatelabs__tt_027C_1v80_vddl1v00 | in_a rise, the same cells | 1.726 ns | 2.285 ns | 2.036 ns | 4.147 ns | a_l slew 2.28 ns > 1.5 at lsdn_1 X and the three inputs; lsdn_1 X load 0.018 pF > max_capacitance 0.0114 pF |
+
+The min path (in_b -> inv_1 -> isolo_1 -> inv_1 -> out_lo, 0.263 ns) crosses no domain and is the
+same with every library.
 
 Placement, as run (`blocks/domains/vddl_band.tcl` says the same beside the code):
 

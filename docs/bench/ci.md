@@ -135,6 +135,7 @@ characterization: 1788 transients at each corner for fa28_1 (6 arcs, 18 sensitiz
 |---|---|---|---|
 | sign-off LVS of every cell, and W and L just past and inside netgen's tolerance (issue 34; docs/signoff.md) | 16 netgen runs against each cell's CDL and 128 against copies of it, on the extraction views_libs already made (now `views_support::prepared`, shared): no extraction added | 1.9 s of wall time for both tests together (each prints its own: 1.9 s and 1.8 s, side by side); the module 10.2 s wall, 19.1 CPU s, of which the shared extraction of the 16 cells 14.2 s | `/usr/bin/time taskset -c 2,3 cargo test --release --test integration signoff_lvs_cells:: -- --test-threads 2` at b62c105, 2026-12-17 23:01 UTC |
 | reports read whole (issue 35; docs/signoff.md): Magic's, the kit deck's and netgen's reports damaged by a shim of the tool ahead of PATH, through `gatelabs signoff` and `gatelabs grade` | `reports_magic` (2 tests: 3 sign-offs, 2 gradings), `reports_klayout` (6: 3 sign-offs, 3 gradings), `reports_netgen` (5: 3 sign-offs, 2 gradings); the readers' unit tests; 5 more `blocks_common` tests on committed reports | `reports_magic` 8.8 s and 9.1 s (two runs), `reports_klayout` 27.8 s, `reports_netgen` 33.6 s wall (54.7 CPU s); unit tests and `blocks_common` about 1 s together | each module alone, `cargo test --release --test integration <module>:: -- --test-threads 2` pinned to two cores of their own (`taskset -c 4,5`, `2,3`, `6,7`) on 2026-12-17 and 18 while other builds and tests ran on the other cores, at a929db9, 2edcbe6 and 6dc8fd6 |
+| level shifters per VDDL (issue 25 item 2; docs/liberty.md): each shifter regenerated at tt_027C_1v80 and ss_125C_1v60 at every VDDL there (9 jobs a shifter instead of 2: 28 more), one arc per shifter and VDDL re-simulated at tt, every committed .lib file (276, was 144) and every merged library (51, was 9) read by sta, openroad and liberty-db, a garbled copy read, a netlist timed at five VDDL, OpenSTA's power at five VDDL; `charz_shifter_vddl` (2 tests) | `views_libs::` 488.7 s wall, 933 CPU s (14 tests) against 435.5 s, 836 CPU s (10 tests) before: 53 s and 97 CPU s more; `charz_shifter_vddl::` 11.1 s | `/usr/bin/time -v taskset -c 4,5 cargo test --release --test integration views_libs::` on f0039af (2026-12-18 04:04 UTC, load 9-10 on 8 cores) and on the tree of 136f0f8 with its libraries (04:22 UTC, load 6-7) |
 
 ## Targets (issue 24 item 5), measured in ci6 at 59a51df
 
