@@ -51,7 +51,8 @@ pub fn measure_our_cells_in_both_sets() {
     println!("|---|---|---|---|---|");
     for cell in &cells {
         let spec = cell.spec();
-        for corner in &corners {
+        // A level shifter at each VDDL of each corner.
+        for corner in &spec.corners(&corners) {
             let job = Job::new(&spec, *corner, TableSize::Production7x7).unwrap();
             let sims = ArcTiming.plan(&job);
             if sims.is_empty() {
