@@ -22,12 +22,13 @@ pub const DELAY_THRESHOLD: f64 = 0.5;
 /// strict by [`ACCURACY_OPTIONS`], refines the edges. Measured on mux2i_1 against 2000
 /// points at default tolerances: delays and transitions within 1 % (or 0.1 ps), 9x faster.
 const TRANSIENT_POINTS: f64 = 200.0;
-/// Tighter step control than ngspice's defaults (reltol 1e-3, trtol 7); the KLU sparse solver,
-/// since on the R+C netlists (two to three times the equations of the C-only ones) ngspice's own
-/// SPARSE solver spends most of the analysis factoring; and device bypass (a device whose
-/// terminal voltages did not move is not evaluated again). Each judged on every cell at tt and
-/// ss against the tables before it (docs/bench/charz.md).
-const ACCURACY_OPTIONS: &str = ".option reltol=1e-5 trtol=0.5 klu bypass=1";
+/// Tighter step control than ngspice's defaults (reltol 1e-3, trtol 7), and the KLU sparse
+/// solver: on the R+C netlists (two to three times the equations of the C-only ones) ngspice's
+/// own SPARSE solver spent most of fa28_1's and fa28_2's analysis factoring. Judged on every
+/// cell at tt and ss against the tables before it (docs/bench/charz.md): no entry moved by
+/// more than 0.11 %. Device bypass (`bypass=1`) was tried and left out: with it one transition
+/// moved by 0.51 %, past the 0.5 % a change of speed may move an entry.
+const ACCURACY_OPTIONS: &str = ".option reltol=1e-5 trtol=0.5 klu";
 /// Marker that starts every result line.
 pub const RESULT_MARKER: &str = "@@";
 

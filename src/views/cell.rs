@@ -332,8 +332,8 @@ pub fn canonical_netlist(text: &str, name: &str) -> Result<String> {
 /// Resistors of the R+C extraction below this many ohms are merged (their two nodes made one)
 /// in the netlist charz simulates: 26 of fa28_2's 255, the straps between contacts. Judged on
 /// every cell at tt and ss (docs/bench/charz.md): merging below 1 ohm moved no table entry by
-/// more than 0.45 %, below 10 ohm one by 0.54 %, past the 0.5 % a change of the characterizer's
-/// speed may move an entry.
+/// more than 0.45 %; below 10 ohm one transition moved by 0.54 %, past the 0.5 % a change of
+/// the characterizer's speed may move an entry.
 pub const MERGE_BELOW_OHM: f64 = 1.0;
 
 /// Subckt `name` of Magic's R+C netlist (`ext2spice extresist on`) in a canonical form for

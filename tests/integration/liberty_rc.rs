@@ -14,7 +14,8 @@
 //!   taken here for an energy entry.
 //!
 //! Outputs without timing arcs (tg_1's pass output) promise no transition and are listed, not
-//! checked. A level shifter's VDDL is tied to VPWR, as its committed library is characterized.
+//! checked. A level shifter's VDDL is tied to VPWR and its library of VDDL = VPWR is read (its
+//! other VDDL are not simulated here; `charz_shifter_vddl` re-simulates lsup_1 at VDDL 1.0 V).
 use crate::views_support::prepared;
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::liberty_reader::Group;
@@ -182,6 +183,39 @@ struct Cell {
     complements: Vec<(String, String)>,
 }
 
+/// Every committed library of `short`: (corner, VDDL suffix such as `_vddl1v20` or none, path).
+fn library_files(short: &str) -> Vec<(String, String, PathBuf)> {
+    let dir = root().join("cells").join(short);
+    let mut files: Vec<(String, String, PathBuf)> = std::fs::read_dir(&dir)
+        .unwrap_or_else(|e| panic!("{}: {e}", dir.display()))
+        .map(|e| e.unwrap().path())
+        .filter_map(|p| {
+            let name = p.file_name()?.to_str()?.to_string();
+            let rest = name.strip_prefix(&format!("{short}__"))?.strip_suffix(".lib")?.to_string();
+            let (corner, vddl) = match rest.find("_vddl") {
+                Some(i) => (rest[..i].to_string(), rest[i..].to_string()),
+                None => (rest, String::new()),
+            };
+            Some((corner, vddl, p))
+        })
+        .collect();
+    files.sort();
+    files
+}
+
+/// The library of `short` at `corner` with every supply at VPWR: the corner's own file, or for
+/// a level shifter the one of VDDL equal to VPWR (the test ties VDDL to VPWR).
+fn vpwr_library(short: &str, corner: &Corner) -> PathBuf {
+    let volts = corner.supply_volts;
+    let tag = format!("_vddl{}v{:02}", volts.trunc() as u32, ((volts.fract() * 100.0).round()) as u32);
+    let files = library_files(short);
+    let at: Vec<&(String, String, PathBuf)> = files.iter().filter(|f| f.0 == corner.name()).collect();
+    at.iter()
+        .find(|f| f.1.is_empty() || f.1 == tag)
+        .map(|f| f.2.clone())
+        .unwrap_or_else(|| panic!("{short}: no library at {} with every supply at VPWR ({tag}) among {at:?}", corner.name()))
+}
+
 fn cell_group<'a>(lib: &'a Group, name: &'a str) -> &'a Group {
     lib.named("cell", name).next().unwrap_or_else(|| panic!("no cell {name}"))
 }
@@ -202,7 +236,7 @@ fn every_output_at_its_max_capacitance_stays_within_max_transition() {
         let text = std::fs::read_to_string(&prepared_cell.rc_spice).unwrap();
         let pins = gatelabs::signoff::extract::subckt_pins(&text, &prepared_cell.view.name).unwrap();
         for corner in datasheet_corners() {
-            let lib_path = root().join("cells").join(&short).join(format!("{short}__{}.lib", corner.name()));
+            let lib_path = vpwr_library(&short, &corner);
             let lib = Group::parse(&std::fs::read_to_string(&lib_path).unwrap_or_else(|e| panic!("{}: {e}", lib_path.display()))).unwrap();
             let group = cell_group(&lib, &prepared_cell.view.name);
             let complements: Vec<(String, String)> = COMPLEMENTS.iter().filter(|c| c.0 == short).map(|c| (c.1.to_string(), c.2.to_string())).collect();
@@ -440,14 +474,15 @@ fn max_capacitance_outliers(libraries: &[(String, String, String)]) -> Vec<(Stri
 
 #[test]
 fn every_outputs_max_capacitance_is_of_the_same_order_at_every_corner() {
-    let corners = gatelabs::charz::corner::Corner::all();
+    // A level shifter's libraries are compared at one VDDL at a time (`lsup_1_vddl1v20`).
     let mut libraries = Vec::new();
     for cell in &prepared().cells {
         let short = &cell.view.short;
-        for corner in &corners {
-            let path = root().join("cells").join(short).join(format!("{short}__{}.lib", corner.name()));
+        let files = library_files(short);
+        assert!(files.len() >= 9, "{short}: {} library files", files.len());
+        for (corner, vddl, path) in files {
             let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
-            libraries.push((short.clone(), corner.name(), text));
+            libraries.push((format!("{short}{vddl}"), corner, text));
         }
     }
     let outliers = max_capacitance_outliers(&libraries);
