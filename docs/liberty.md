@@ -67,7 +67,11 @@ whose output edge has not completed at its stop is run again with a stop four ti
 four times (`procedures::SETTLE_RETRIES`): at low VDDL the shifters are far slower than the
 settling window assumes (lsdn_1's X at tt, VDDL 1.0 V, 0.18 pF: 15.2 ns delay, 21.4 ns
 transition against a 14 ns window; the up-shifters' fall at ss -40 C, VDDL 1.0 V: 21.6-21.8 ns
-at the smallest load). No cell's edge was short of complete after those retries.
+at the smallest load). No cell's edge was short of complete after those retries. Neither the
+retries nor the rest change any other cell: `gatelabs characterize` of the twelve cells of one
+supply at all nine corners (`gatelabs characterize <the twelve cells> --all-corners --out build/...
+--no-datasheets` with the sources of 136f0f8, 2026-12-18, 2084 s pinned to two cores) gave their
+108 Liberty files and tg_1's nine pass-gate reports byte for byte as committed.
 
 What the library says (`src/charz/liberty.rs`): `voltage_map ("VDDL", <VDDL>)` beside VPWR at the
 corner's supply; `pg_pin ("VDDL")` primary_power, `is_level_shifter`, `level_shifter_type`
@@ -76,7 +80,8 @@ level as multi-voltage flows read it, `input_signal_level` on inputs (VDDL on an
 VPWR on lsiso_1's SLEEP and on lsdn_1's A) and `output_signal_level` on outputs (VPWR, or VDDL on
 lsdn_1's X), with `related_power_pin` the same supply. OpenSTA 3.1 takes a pin's voltage from
 `voltage_map` through its `related_power_pin` (its switching power of lsdn_1's X is 1/2 C VDDL^2
-per transition, checked at every VDDL by `views_libs`); it does not use the signal levels.
+per transition, checked at every VDDL by `views_libs`); its binary (sta 3.1.0 here) has no
+reader for the signal levels (no `signal_level` among its strings), which other flows read.
 max_capacitance follows from each VDDL's own tables: lsdn_1's X at tt is 0.0114 pF at 1.0 V and
 0.142 pF at 1.8 V.
 
