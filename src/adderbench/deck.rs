@@ -1,10 +1,18 @@
 //! The bench deck of one cell at one sweep point.
 //!
-//! Each cell input: an ideal PWL source on the driver supply, then two kit `inv_1` in series,
-//! then the cell pin (a complement input gets its own chain from the inverted source). Each
-//! cell output: two kit `inv_1` in series as its load. The cell alone sits on `vdut`, so its
-//! current is the cell's; drivers and loads share `vdrv` at the same voltage. One transient
-//! over the whole pattern, written out with `wrdata` for [`super::measure`].
+//! Each cell input: an ideal PWL source, then two kit `inv_1` in series, then the cell pin (a
+//! complement input gets its own chain from the inverted source). Each cell output: two kit
+//! `inv_1` in series as its load. Four supplies at the same voltage:
+//! - `vdut`: the cell alone, so its current is the cell's own;
+//! - `vdrv`: every driver chain into a cell pin;
+//! - `vref`: a copy of every driver chain, driven by the same source, whose end is left open
+//!   (the reference load: nothing but the chain's own output node);
+//! - `vload`: the output loads.
+//!
+//! The energy the cell draws through its input pins is what `vdrv` delivers beyond `vref`: the
+//! charge into the pins, the short-circuit energy a slower pin edge costs the last inverter,
+//! and whatever a pin passes on through a transmission gate to an output and its load. One
+//! transient over the whole pattern, written out with `wrdata` for [`super::measure`].
 use super::cells::BenchCell;
 use super::SweepPoint;
 use anyhow::{bail, Result};
@@ -18,6 +26,10 @@ const SOURCE_EDGE_S: f64 = 10e-12;
 pub const WAVE_FILE: &str = "wave.txt";
 /// The vector holding the cell supply's current.
 pub const SUPPLY_CURRENT: &str = "i(vdut)";
+/// The vector holding the current of the driver chains into the cell pins.
+pub const DRIVER_CURRENT: &str = "i(vdrv)";
+/// The vector holding the current of the same driver chains into open ends.
+pub const REFERENCE_CURRENT: &str = "i(vref)";
 
 /// The waveform vector of a cell pin.
 pub fn pin_vector(pin: &str) -> String {
@@ -63,27 +75,29 @@ pub fn render(
     writeln!(d, ".temp {}", point.corner.temperature_c)?;
     writeln!(d, "vdut vdd_dut 0 {vdd}")?;
     writeln!(d, "vdrv vdd_drv 0 {vdd}")?;
-    let chain = |d: &mut String, name: &str, from: &str, mid: &str, to: &str| {
-        writeln!(d, "x{name}1 {from} 0 0 vdd_drv vdd_drv {mid} {BUFFER_CELL}")?;
-        writeln!(d, "x{name}2 {mid} 0 0 vdd_drv vdd_drv {to} {BUFFER_CELL}")
+    writeln!(d, "vref vdd_ref 0 {vdd}")?;
+    writeln!(d, "vload vdd_load 0 {vdd}")?;
+    let chain = |d: &mut String, name: &str, supply: &str, from: &str, mid: &str, to: &str| {
+        writeln!(d, "x{name}1 {from} 0 0 {supply} {supply} {mid} {BUFFER_CELL}")?;
+        writeln!(d, "x{name}2 {mid} 0 0 {supply} {supply} {to} {BUFFER_CELL}")
     };
-    for (pin, slot_levels) in levels {
-        let src = format!("src_{pin}").to_lowercase();
-        writeln!(d, "vsrc_{} {src} 0 {}", pin.to_lowercase(), pwl(slot_levels, slot_s, vdd))?;
-        chain(&mut d, &format!("drv_{pin}").to_lowercase(), &src, &format!("mid_{pin}").to_lowercase(), &pin_node(pin))?;
-    }
+    let mut driven: Vec<(&str, Vec<bool>)> = levels.iter().map(|(p, l)| (p.as_str(), l.clone())).collect();
     for (pin, of) in &cell.complements {
         let Some((_, of_levels)) = levels.iter().find(|(p, _)| p == of) else {
             bail!("{}: complement {pin} of {of}, which is not an input", cell.subckt.name);
         };
-        let inverted: Vec<bool> = of_levels.iter().map(|b| !b).collect();
-        let src = format!("src_{pin}").to_lowercase();
-        writeln!(d, "vsrc_{} {src} 0 {}", pin.to_lowercase(), pwl(&inverted, slot_s, vdd))?;
-        chain(&mut d, &format!("drv_{pin}").to_lowercase(), &src, &format!("mid_{pin}").to_lowercase(), &pin_node(pin))?;
+        driven.push((pin.as_str(), of_levels.iter().map(|b| !b).collect()));
+    }
+    for (pin, slot_levels) in &driven {
+        let p = pin.to_lowercase();
+        let src = format!("src_{p}");
+        writeln!(d, "vsrc_{p} {src} 0 {}", pwl(slot_levels, slot_s, vdd))?;
+        chain(&mut d, &format!("drv_{p}"), "vdd_drv", &src, &format!("mid_{p}"), &pin_node(pin))?;
+        chain(&mut d, &format!("ref_{p}"), "vdd_ref", &src, &format!("rmid_{p}"), &format!("rend_{p}"))?;
     }
     for (pin, _) in &cell.outputs {
         let p = pin.to_lowercase();
-        chain(&mut d, &format!("load_{p}"), &pin_node(pin), &format!("lmid_{p}"), &format!("lend_{p}"))?;
+        chain(&mut d, &format!("load_{p}"), "vdd_load", &pin_node(pin), &format!("lmid_{p}"), &format!("lend_{p}"))?;
     }
     let mut nodes = Vec::new();
     for pin in &cell.subckt.pins {
@@ -99,7 +113,7 @@ pub fn render(
     let mut vectors: Vec<String> = levels.iter().map(|(p, _)| pin_vector(p)).collect();
     vectors.extend(cell.complements.iter().map(|(p, _)| pin_vector(p)));
     vectors.extend(cell.outputs.iter().map(|(p, _)| pin_vector(p)));
-    vectors.push(SUPPLY_CURRENT.into());
+    vectors.extend([SUPPLY_CURRENT, DRIVER_CURRENT, REFERENCE_CURRENT].map(String::from));
     writeln!(d, ".control")?;
     writeln!(d, "set wr_singlescale")?;
     writeln!(d, "set wr_vecnames")?;
@@ -114,7 +128,56 @@ pub fn render(
 
 #[cfg(test)]
 mod tests {
-    use super::pwl;
+    use super::*;
+    use crate::adderbench::cells::CellSource;
+    use crate::charz::netlist::Subckt;
+
+    /// A one-input cell with a complement input: Y = A, pins A, AN, Y.
+    fn buffer_cell() -> BenchCell {
+        BenchCell {
+            source: CellSource::parse("cells/x"),
+            subckt: Subckt {
+                name: "gatelabs__x".into(),
+                pins: ["A", "AN", "Y", "VGND", "VNB", "VPB", "VPWR"].map(String::from).to_vec(),
+                text: ".subckt gatelabs__x A AN Y VGND VNB VPB VPWR\n.ends".into(),
+                fets: Vec::new(),
+            },
+            inputs: vec!["A".into()],
+            complements: vec![("AN".into(), "A".into())],
+            outputs: vec![("Y".into(), vec![false, true])],
+            area_um2: 1.0,
+            seconds: 0.0,
+        }
+    }
+
+    #[test]
+    fn every_driven_pin_has_a_reference_chain_from_the_same_source() {
+        let levels = vec![("A".to_string(), vec![false, true, false])];
+        let d = render(&buffer_cell(), "", &SweepPoint::reference(), &levels, 10e-9, 20e-12).unwrap();
+        let lines: Vec<&str> = d.lines().collect();
+        let instance = |name: &str| {
+            let line = lines.iter().find(|l| l.starts_with(&format!("{name} "))).unwrap_or_else(|| panic!("{name} in\n{d}"));
+            line.split_whitespace().collect::<Vec<_>>()
+        };
+        for pin in ["a", "an"] {
+            // Into the cell pin on vdrv; the same source into an open end on vref.
+            assert_eq!(instance(&format!("xdrv_{pin}1"))[1..6], [&format!("src_{pin}"), "0", "0", "vdd_drv", "vdd_drv"]);
+            assert_eq!(instance(&format!("xdrv_{pin}2"))[4..7], ["vdd_drv", "vdd_drv", &format!("pin_{pin}")]);
+            assert_eq!(instance(&format!("xref_{pin}1"))[1..6], [&format!("src_{pin}"), "0", "0", "vdd_ref", "vdd_ref"]);
+            let end = format!("rend_{pin}");
+            assert_eq!(instance(&format!("xref_{pin}2"))[4..7], ["vdd_ref", "vdd_ref", &end]);
+            // The reference end is open: on no other line.
+            assert_eq!(lines.iter().filter(|l| l.split_whitespace().any(|w| w == end)).count(), 1, "{end}");
+        }
+        // The complement's source is inverted; the load is on its own supply.
+        assert!(d.contains("vsrc_an src_an 0 pwl(0 1.8 10.0000n 1.8 10.0100n 0 "), "{d}");
+        assert_eq!(instance("xload_y1")[4..7], ["vdd_load", "vdd_load", "lmid_y"]);
+        for supply in ["vdut vdd_dut 0 1.8", "vdrv vdd_drv 0 1.8", "vref vdd_ref 0 1.8", "vload vdd_load 0 1.8"] {
+            assert!(lines.contains(&supply), "{supply}");
+        }
+        assert!(d.contains(" i(vdut) i(vdrv) i(vref)\n"), "{d}");
+        assert!(d.contains("xdut pin_a pin_an pin_y 0 0 vdd_dut vdd_dut gatelabs__x"), "{d}");
+    }
 
     #[test]
     fn pwl_switches_at_slot_starts_only() {

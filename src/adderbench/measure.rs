@@ -1,12 +1,18 @@
 //! Reading a bench waveform back and measuring it: worst 50 %-to-50 % delay from a cell input
 //! pin to a cell output pin over every transition that switches an output, the cell supply's
-//! average power, and every way the outputs went wrong (never dropped: each is a failure).
+//! average power, the average power the cell draws through its input pins, and every way the
+//! outputs went wrong (never dropped: each is a failure).
 //!
 //! Slot `k` runs from `k T` to `(k+1) T`; the inputs change at its start. In a slot whose
 //! vector switches an output, the delay is the output's last 50 % crossing (in the expected
 //! direction) minus the earliest 50 % crossing of a switching input pin: the largest
 //! pin-to-pin delay of that transition. At the end of every slot each output must have
 //! settled on the right side of the slew thresholds (above 80 % or below 20 % of VDD).
+//!
+//! Energies are taken over slots 1.. (every transition; slot 0 only sets the first vector up):
+//! the cell supply's, and the input pins' as the driver chains' supply energy less that of the
+//! same chains into open ends (see [`super::deck`]). A supply's energy is `-VDD` times the
+//! integral of its current (ngspice's sign: negative while the source delivers).
 use crate::charz::deck::{DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -120,6 +126,10 @@ pub struct Expectation {
     /// Vector of the waveform with the cell supply's current (ngspice sign: negative when
     /// the source delivers).
     pub supply_current: String,
+    /// Vector with the current of the driver chains into the cell's input pins.
+    pub driver_current: String,
+    /// Vector with the current of the same driver chains into open ends (the reference load).
+    pub reference_current: String,
     /// The waveform vector of a cell pin.
     pub vector_of: fn(&str) -> String,
     /// Per slot: the level of every cell input pin (pin name -> level).
@@ -138,6 +148,9 @@ pub struct Measured {
     pub worst_arc: Option<String>,
     /// Energy from the cell supply over slots 1.. divided by their time, W.
     pub average_power_w: f64,
+    /// Energy the cell draws through its input pins over slots 1.. (the driver chains' supply
+    /// energy less the reference chains') divided by their time, W.
+    pub input_power_w: f64,
     /// Every wrong or unsettled output (and any input that did not switch), in slot order.
     pub failures: Vec<String>,
 }
@@ -206,12 +219,16 @@ pub fn measure(wave: &Waveform, expect: &Expectation) -> Result<Measured> {
             }
         }
     }
-    let charge = wave.integral(wave.column(&expect.supply_current)?, t_slot, end);
-    let average_power_w = -charge * expect.vdd / (end - t_slot);
+    // Energy a supply delivers over slots 1.. (its current is negative while it delivers).
+    let delivered = |vector: &str| -> Result<f64> { Ok(-wave.integral(wave.column(vector)?, t_slot, end) * expect.vdd) };
+    let time = end - t_slot;
+    let average_power_w = delivered(&expect.supply_current)? / time;
+    let input_power_w = (delivered(&expect.driver_current)? - delivered(&expect.reference_current)?) / time;
     Ok(Measured {
         worst_delay_s: worst.as_ref().map(|(d, _)| *d),
         worst_arc: worst.map(|(_, a)| a),
         average_power_w,
+        input_power_w,
         failures,
     })
 }
@@ -223,10 +240,19 @@ mod tests {
     const T: f64 = 10e-9;
     const VDD: f64 = 1.8;
 
+    /// Supply currents of a test waveform, A (positive: delivered): the cell's, the driver
+    /// chains' into the cell and the same chains' into open ends.
+    #[derive(Clone, Copy)]
+    struct Draws {
+        cell: f64,
+        drivers: f64,
+        reference: f64,
+    }
+
     /// An inverter-like waveform: input `a` rises at 1 T and falls at 2 T (50 % at +20 ps),
-    /// output `y` follows inverted 50 % at +120 ps (rise) and +90 ps (fall), 10 ps ramps;
-    /// the supply draws a constant `supply_a` amperes.
-    fn wave(output_follows: bool, supply_a: f64) -> Waveform {
+    /// output `y` follows inverted, 50 % at `y_at` after each slot start (fall, then rise),
+    /// 40 ps ramps; each supply delivers a constant current.
+    fn wave(output_follows: bool, y_at: (f64, f64), draws: Draws) -> Waveform {
         let mut w = Waveform::default();
         let mut a = Vec::new();
         let mut y = Vec::new();
@@ -246,14 +272,18 @@ mod tests {
             let t = 3.0 * T * i as f64 / n as f64;
             w.time.push(t);
             a.push(level(t, &[(T + 20e-12, true), (2.0 * T + 20e-12, false)], false));
-            let y_edges = [(T + 140e-12, false), (2.0 * T + 110e-12, true)];
+            let y_edges = [(T + y_at.0, false), (2.0 * T + y_at.1, true)];
             y.push(if output_follows { level(t, &y_edges, true) } else { VDD });
         }
         w.columns.insert("a".into(), a);
         w.columns.insert("y".into(), y);
-        w.columns.insert("i(vdut)".into(), vec![-supply_a; n + 1]);
+        w.columns.insert("i(vdut)".into(), vec![-draws.cell; n + 1]);
+        w.columns.insert("i(vdrv)".into(), vec![-draws.drivers; n + 1]);
+        w.columns.insert("i(vref)".into(), vec![-draws.reference; n + 1]);
         w
     }
+
+    const DRAWS: Draws = Draws { cell: 2e-6, drivers: 5e-6, reference: 4e-6 };
 
     fn expectation() -> Expectation {
         let map = |pin: &str, v: bool| BTreeMap::from([(pin.to_string(), v)]);
@@ -261,6 +291,8 @@ mod tests {
             slot_s: T,
             vdd: VDD,
             supply_current: "i(vdut)".into(),
+            driver_current: "i(vdrv)".into(),
+            reference_current: "i(vref)".into(),
             vector_of: |p| p.to_lowercase(),
             inputs: vec![map("A", false), map("A", true), map("A", false)],
             outputs: vec![map("Y", true), map("Y", false), map("Y", true)],
@@ -270,7 +302,7 @@ mod tests {
 
     #[test]
     fn delay_and_power_of_a_known_waveform() {
-        let m = measure(&wave(true, 2e-6), &expectation()).unwrap();
+        let m = measure(&wave(true, (140e-12, 110e-12), DRAWS), &expectation()).unwrap();
         assert!(m.failures.is_empty(), "{:?}", m.failures);
         // Fall: 140 - 20 = 120 ps; rise: 110 - 20 = 90 ps; the worst is the fall.
         let d = m.worst_delay_s.unwrap();
@@ -278,11 +310,46 @@ mod tests {
         assert!(m.worst_arc.as_deref().unwrap().contains("transition 1"));
         let p = m.average_power_w;
         assert!((p - 2e-6 * VDD).abs() < 1e-12, "power {p:e}");
+        // The inputs: what the drivers deliver beyond the reference chains, 1 uA at VDD.
+        let p = m.input_power_w;
+        assert!((p - 1e-6 * VDD).abs() < 1e-12, "input power {p:e}");
+    }
+
+    #[test]
+    fn the_worst_delay_is_the_larger_in_either_order() {
+        // The same waveform with the rise the slower edge: 160 - 20 = 140 ps at transition 2.
+        let m = measure(&wave(true, (140e-12, 160e-12), DRAWS), &expectation()).unwrap();
+        let d = m.worst_delay_s.unwrap();
+        assert!((d - 140e-12).abs() < 1e-13, "delay {d:e}");
+        assert!(m.worst_arc.as_deref().unwrap().contains("transition 2"), "{:?}", m.worst_arc);
+    }
+
+    #[test]
+    fn input_energy_is_drivers_less_reference_in_sign_and_size() {
+        // Only the difference counts: equal chains draw nothing from the cell's inputs, and
+        // a cell that hands charge back to its drivers shows a negative figure, not a clamp.
+        for (drivers, reference, expected) in [(4e-6, 4e-6, 0.0), (3e-6, 4e-6, -1e-6), (7e-6, 4e-6, 3e-6)] {
+            let draws = Draws { cell: 0.0, drivers, reference };
+            let m = measure(&wave(true, (140e-12, 110e-12), draws), &expectation()).unwrap();
+            assert!((m.input_power_w - expected * VDD).abs() < 1e-12, "{drivers} {reference}: {:e}", m.input_power_w);
+            assert!(m.average_power_w.abs() < 1e-15);
+        }
+        // Slot 0 (the set-up vector) is left out: a current only there counts for nothing.
+        let mut w = wave(true, (140e-12, 110e-12), Draws { cell: 0.0, drivers: 0.0, reference: 0.0 });
+        let slot0: Vec<f64> = w.time.iter().map(|&t| if t < T * 0.99 { -1e-3 } else { 0.0 }).collect();
+        w.columns.insert("i(vdrv)".into(), slot0);
+        let m = measure(&w, &expectation()).unwrap();
+        assert!(m.input_power_w.abs() < 1e-12, "{:e}", m.input_power_w);
+        // A waveform without the reference vector cannot be measured.
+        let mut w = wave(true, (140e-12, 110e-12), DRAWS);
+        w.columns.remove("i(vref)");
+        let e = measure(&w, &expectation()).unwrap_err();
+        assert!(format!("{e:#}").contains("i(vref)"), "{e:#}");
     }
 
     #[test]
     fn an_output_that_never_switches_fails_with_reasons() {
-        let m = measure(&wave(false, 1e-6), &expectation()).unwrap();
+        let m = measure(&wave(false, (140e-12, 110e-12), DRAWS), &expectation()).unwrap();
         assert!(m.worst_delay_s.is_none());
         assert!(m.failures.iter().any(|f| f.contains("transition 1") && f.contains("Y did not fall")));
         assert!(m.failures.iter().any(|f| f.contains("expected 0")));

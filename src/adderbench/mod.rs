@@ -1,5 +1,7 @@
 //! The M2 adder bench: our adders beside the kit's, both extracted with parasitics, measured
-//! the way the seed ([`report::SEED_FILE`]) measures (worst-case delay, average power, PDP) over
+//! the way the seed ([`report::SEED_FILE`]) measures (worst-case delay, average power, PDP),
+//! power and PDP both from the cell supply alone and with the energy drawn through the input
+//! pins added (see [`deck`]), over
 //! VDD 1.0-1.8 V and -40/27/125 C at tt, plus ss and ff at 1.8 V 27 C: `gatelabs adders`.
 //!
 //! Module map: [`cells`] (what is on the bench, built and extracted), [`pattern`] (every
@@ -90,16 +92,29 @@ pub struct PointResult {
     pub point: SweepPoint,
     pub worst_delay_s: Option<f64>,
     pub worst_arc: Option<String>,
+    /// The cell supply's average power.
     pub average_power_w: Option<f64>,
+    /// The average power the cell draws through its input pins from their drivers.
+    pub input_power_w: Option<f64>,
     pub status: Status,
     /// Wall-clock time, for progress lines only.
     pub seconds: f64,
 }
 
 impl PointResult {
-    /// Power-delay product, J.
+    /// Power-delay product from the cell supply alone, J.
     pub fn pdp_j(&self) -> Option<f64> {
         Some(self.worst_delay_s? * self.average_power_w?)
+    }
+
+    /// Average power of the cell supply and the input pins together, W.
+    pub fn total_power_w(&self) -> Option<f64> {
+        Some(self.average_power_w? + self.input_power_w?)
+    }
+
+    /// Power-delay product with the total power, J.
+    pub fn total_pdp_j(&self) -> Option<f64> {
+        Some(self.worst_delay_s? * self.total_power_w()?)
     }
 
     fn failed(source: &CellSource, point: SweepPoint, reason: String) -> PointResult {
@@ -111,6 +126,7 @@ impl PointResult {
             worst_delay_s: None,
             worst_arc: None,
             average_power_w: None,
+            input_power_w: None,
             status: Status::Fail(reason),
             seconds: 0.0,
         }
@@ -165,6 +181,8 @@ pub fn expectation(cell: &BenchCell, vdd: f64) -> (Vec<(String, Vec<bool>)>, Exp
         slot_s: SLOT_S,
         vdd,
         supply_current: deck::SUPPLY_CURRENT.into(),
+        driver_current: deck::DRIVER_CURRENT.into(),
+        reference_current: deck::REFERENCE_CURRENT.into(),
         vector_of: deck::pin_vector,
         inputs,
         outputs,
@@ -200,6 +218,7 @@ pub fn run_point(cell: &BenchCell, buffer: &str, point: SweepPoint, step_s: f64,
             result.worst_delay_s = m.worst_delay_s;
             result.worst_arc = m.worst_arc;
             result.average_power_w = Some(m.average_power_w);
+            result.input_power_w = Some(m.input_power_w);
             result.status = match m.failures.first() {
                 None if m.worst_delay_s.is_some() => Status::Ok,
                 None => Status::Fail("no transition switched an output".into()),
@@ -291,10 +310,43 @@ pub struct AddersArgs {
     pub jobs: usize,
 }
 
+/// The command that `args` came from, as `gatelabs adders ...`.
+fn command_line(args: &AddersArgs) -> String {
+    let mut words = vec!["gatelabs adders".to_string()];
+    words.extend(args.cells.iter().cloned());
+    if !args.points.is_empty() {
+        words.push(format!("--points {}", args.points.join(",")));
+    }
+    words.push(format!("--jobs {}", args.jobs));
+    words.push(format!("--out {}", args.out.display()));
+    words.push(format!("--report {}", args.report.display()));
+    words.join(" ")
+}
+
+/// The checkout's commit (short hash), with a note when tracked files differ from it; what
+/// stands instead when git cannot say.
+fn checkout_commit() -> String {
+    let git = |words: &[&str]| {
+        std::process::Command::new("git")
+            .args(words)
+            .output()
+            .ok()
+            .filter(|o| o.status.success())
+            .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
+    };
+    match (git(&["rev-parse", "--short", "HEAD"]), git(&["status", "--porcelain", "--untracked-files=no"])) {
+        (Some(hash), Some(changes)) if changes.is_empty() => hash,
+        (Some(hash), Some(_)) => format!("{hash} with uncommitted changes"),
+        _ => "unknown (git could not name it)".into(),
+    }
+}
+
 /// Prepare the cells, check each one's timestep, run every point, write the CSV and report;
 /// nothing is written when a tool could not be run.
 pub fn run_command(args: &AddersArgs) -> Result<()> {
     let start = Instant::now();
+    let commit = checkout_commit();
+    let started = std::time::SystemTime::now();
     let all = sweep_points();
     let points: Vec<SweepPoint> = if args.points.is_empty() {
         all
@@ -374,7 +426,13 @@ pub fn run_command(args: &AddersArgs) -> Result<()> {
     std::fs::write(&csv, report::csv(&results))?;
     eprintln!("wrote {}", csv.display());
     if !args.report.as_os_str().is_empty() {
-        let text = report::markdown(&sources, &results, &checks, &sizes, &args.out, &args.report)?;
+        let run = format!(
+            "`{}` (what `make adders` runs), commit {commit}, started {}, {:.0} s wall",
+            command_line(args),
+            report::utc_minute(started),
+            start.elapsed().as_secs_f64()
+        );
+        let text = report::markdown(&run, &sources, &results, &checks, &sizes, &args.out, &args.report)?;
         std::fs::write(&args.report, text)?;
         eprintln!("wrote {}", args.report.display());
     }

@@ -8,8 +8,17 @@ use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::Path;
 
-/// The CSV header, exactly as the issue names the columns.
-pub const CSV_HEADER: &str = "cell,corner,temp_c,vdd,worst_delay_ps,avg_power_uw,pdp_fj,status";
+/// The CSV header: the columns issue 12 named (`avg_power_uw` and `pdp_fj` are the cell
+/// supply's alone), then those of the input pins' power and the totals (issue 25), then status.
+pub const CSV_HEADER: &str =
+    "cell,corner,temp_c,vdd,worst_delay_ps,avg_power_uw,pdp_fj,input_power_uw,total_power_uw,total_pdp_fj,status";
+/// How many columns [`CSV_HEADER`] names.
+const CSV_COLUMNS: usize = 11;
+/// A sum read back (`total_power_uw`) may differ from its rounded parts' sum by this fraction
+/// of the largest of them: each of the three is rounded to four significant digits.
+const SUM_ROUNDING: f64 = 1e-3;
+/// A product read back (a PDP) may differ from its rounded factors' product by this fraction.
+const PRODUCT_ROUNDING: f64 = 2e-3;
 
 /// A prepared cell's size: area and transistor count of its extracted netlist.
 #[derive(Debug, Clone)]
@@ -17,6 +26,23 @@ pub struct CellSize {
     pub cell: String,
     pub area_um2: f64,
     pub devices: usize,
+}
+
+/// `t` as `YYYY-MM-DD HH:MM UTC`.
+pub fn utc_minute(t: std::time::SystemTime) -> String {
+    let secs = t.duration_since(std::time::UNIX_EPOCH).map_or(0, |d| d.as_secs()) as i64;
+    let (days, rest) = (secs.div_euclid(86_400), secs.rem_euclid(86_400));
+    // Days since 1970-01-01 to a civil date (the proleptic Gregorian calendar).
+    let z = days + 719_468;
+    let era = z.div_euclid(146_097);
+    let doe = z.rem_euclid(146_097);
+    let yoe = (doe - doe / 1460 + doe / 36_524 - doe / 146_096) / 365;
+    let doy = doe - (365 * yoe + yoe / 4 - yoe / 100);
+    let mp = (5 * doy + 2) / 153;
+    let day = doy - (153 * mp + 2) / 5 + 1;
+    let month = if mp < 10 { mp + 3 } else { mp - 9 };
+    let year = yoe + era * 400 + i64::from(month <= 2);
+    format!("{year:04}-{month:02}-{day:02} {:02}:{:02} UTC", rest / 3600, rest % 3600 / 60)
 }
 
 /// `v` with four significant digits (reports are compared as text, so digits must be stable).
@@ -46,7 +72,7 @@ pub fn csv(results: &[PointResult]) -> String {
     for r in results {
         let c = r.point.corner;
         t += &format!(
-            "{},{},{},{:.2},{},{},{},{}\n",
+            "{},{},{},{:.2},{},{},{},{},{},{},{}\n",
             r.cell,
             c.process.name(),
             c.temperature_c,
@@ -54,6 +80,9 @@ pub fn csv(results: &[PointResult]) -> String {
             opt(r.worst_delay_s, 1e12),
             opt(r.average_power_w, 1e6),
             opt(r.pdp_j(), 1e15),
+            opt(r.input_power_w, 1e6),
+            opt(r.total_power_w(), 1e6),
+            opt(r.total_pdp_j(), 1e15),
             status_text(&r.status)
         );
     }
@@ -68,41 +97,99 @@ pub struct CsvRow {
     pub temp_c: f64,
     pub vdd: f64,
     pub worst_delay_ps: Option<f64>,
+    /// The cell supply's average power and its PDP.
     pub avg_power_uw: Option<f64>,
     pub pdp_fj: Option<f64>,
+    /// The power drawn through the input pins, the total and the total's PDP.
+    pub input_power_uw: Option<f64>,
+    pub total_power_uw: Option<f64>,
+    pub total_pdp_fj: Option<f64>,
     pub status: String,
 }
 
-/// Read `sweep.csv` text; errors name the file and line.
+/// Read `sweep.csv` text; errors name the file and line. Every row has every column; `temp_c`
+/// and `vdd` are numbers; the status is `ok` or `FAIL <reason>`; an `ok` row has every figure;
+/// a PDP is there exactly when its delay and power are, and the total power exactly when both
+/// its parts are; and each total and PDP agrees with its parts up to their rounding.
 pub fn read_csv(text: &str, origin: &Path) -> Result<Vec<CsvRow>> {
     let mut lines = text.lines().enumerate();
     match lines.next() {
         Some((_, h)) if h == CSV_HEADER => {}
         _ => bail!("{}:1: header is not {CSV_HEADER}", origin.display()),
     }
-    let number = |w: &str, line: usize| -> Result<Option<f64>> {
-        if w.is_empty() {
-            return Ok(None);
-        }
-        Ok(Some(w.parse().with_context(|| format!("{}:{line}: bad number {w:?}", origin.display()))?))
-    };
     let mut rows = Vec::new();
     for (i, line) in lines.filter(|(_, l)| !l.trim().is_empty()) {
-        let at = i + 1;
-        let w: Vec<&str> = line.splitn(8, ',').collect();
-        if w.len() != 8 {
-            bail!("{}:{at}: {} columns, expected 8", origin.display(), w.len());
+        let at = format!("{}:{}", origin.display(), i + 1);
+        let w: Vec<&str> = line.split(',').collect();
+        if w.len() != CSV_COLUMNS {
+            bail!("{at}: {} columns, expected {CSV_COLUMNS}", w.len());
         }
-        rows.push(CsvRow {
+        let number = |k: usize| -> Result<Option<f64>> {
+            if w[k].is_empty() {
+                return Ok(None);
+            }
+            let column = CSV_HEADER.split(',').nth(k).unwrap_or_default();
+            let v: f64 = w[k].parse().with_context(|| format!("{at}: {column}: bad number {:?}", w[k]))?;
+            if !v.is_finite() {
+                bail!("{at}: {column}: {v} is not a finite number");
+            }
+            Ok(Some(v))
+        };
+        let required = |k: usize| -> Result<f64> {
+            number(k)?.with_context(|| format!("{at}: {} is empty", CSV_HEADER.split(',').nth(k).unwrap_or_default()))
+        };
+        let row = CsvRow {
             cell: w[0].into(),
             corner: w[1].into(),
-            temp_c: number(w[2], at)?.unwrap_or_default(),
-            vdd: number(w[3], at)?.unwrap_or_default(),
-            worst_delay_ps: number(w[4], at)?,
-            avg_power_uw: number(w[5], at)?,
-            pdp_fj: number(w[6], at)?,
-            status: w[7].into(),
-        });
+            temp_c: required(2)?,
+            vdd: required(3)?,
+            worst_delay_ps: number(4)?,
+            avg_power_uw: number(5)?,
+            pdp_fj: number(6)?,
+            input_power_uw: number(7)?,
+            total_power_uw: number(8)?,
+            total_pdp_fj: number(9)?,
+            status: w[10].into(),
+        };
+        if row.cell.is_empty() || row.corner.is_empty() {
+            bail!("{at}: cell or corner is empty");
+        }
+        let ok = row.status == "ok";
+        if !ok && !row.status.starts_with("FAIL ") {
+            bail!("{at}: status {:?} is neither ok nor FAIL <reason>", row.status);
+        }
+        let figures = [
+            ("worst_delay_ps", row.worst_delay_ps),
+            ("avg_power_uw", row.avg_power_uw),
+            ("pdp_fj", row.pdp_fj),
+            ("input_power_uw", row.input_power_uw),
+            ("total_power_uw", row.total_power_uw),
+            ("total_pdp_fj", row.total_pdp_fj),
+        ];
+        if let Some((name, _)) = figures.iter().find(|(_, v)| ok && v.is_none()) {
+            bail!("{at}: an ok row without {name}");
+        }
+        let agrees = |name: &str, read: Option<f64>, parts: Option<f64>, scale: f64, tolerance: f64| -> Result<()> {
+            match (read, parts) {
+                (None, None) => Ok(()),
+                (Some(v), Some(p)) if (v - p).abs() <= tolerance * scale => Ok(()),
+                (Some(v), Some(p)) => bail!("{at}: {name} {v} does not agree with its parts ({p})"),
+                (Some(_), None) => bail!("{at}: {name} without the figures it is made of"),
+                (None, Some(_)) => bail!("{at}: {name} is empty beside the figures it is made of"),
+            }
+        };
+        let sum = row.avg_power_uw.zip(row.input_power_uw).map(|(a, b)| a + b);
+        let largest = [row.avg_power_uw, row.input_power_uw, row.total_power_uw]
+            .into_iter()
+            .flatten()
+            .fold(0.0f64, |m, v| m.max(v.abs()));
+        agrees("total_power_uw", row.total_power_uw, sum, largest, SUM_ROUNDING)?;
+        let product = |power: Option<f64>| row.worst_delay_ps.zip(power).map(|(d, p)| d * p * 1e-3);
+        let pdp = product(row.avg_power_uw);
+        agrees("pdp_fj", row.pdp_fj, pdp, pdp.unwrap_or_default().abs(), PRODUCT_ROUNDING)?;
+        let total_pdp = product(row.total_power_uw);
+        agrees("total_pdp_fj", row.total_pdp_fj, total_pdp, total_pdp.unwrap_or_default().abs(), PRODUCT_ROUNDING)?;
+        rows.push(row);
     }
     Ok(rows)
 }
@@ -110,13 +197,15 @@ pub fn read_csv(text: &str, origin: &Path) -> Result<Vec<CsvRow>> {
 /// One progress line for a finished point.
 pub fn point_line(r: &PointResult) -> String {
     format!(
-        "{} {}: {} delay {} ps, power {} uW, PDP {} fJ ({:.1} s)",
+        "{} {}: {} delay {} ps, power {} uW (inputs {} uW), PDP {} fJ (total {} fJ) ({:.1} s)",
         r.label,
         r.point.name(),
         status_text(&r.status),
         opt(r.worst_delay_s, 1e12),
         opt(r.average_power_w, 1e6),
+        opt(r.input_power_w, 1e6),
         opt(r.pdp_j(), 1e15),
+        opt(r.total_pdp_j(), 1e15),
         r.seconds
     )
 }
@@ -182,6 +271,7 @@ type Metric = fn(&PointResult) -> Option<f64>;
 
 /// The report. `out` holds the plots; `report` is where the text goes (for relative links).
 pub fn markdown(
+    run: &str,
     sources: &[CellSource],
     results: &[PointResult],
     checks: &[StepCheck],
@@ -197,14 +287,17 @@ pub fn markdown(
         .to_string();
     writeln!(t, "# M2: our adders beside the kit's on SKY130, both extracted\n")?;
     writeln!(t, "Written by `make adders` (`gatelabs adders`, src/adderbench/); do not edit. Every number: [{link}/sweep.csv]({link}/sweep.csv).\n")?;
+    writeln!(t, "Run: {run}\n")?;
     writeln!(t, "## Bench\n")?;
     writeln!(t, "- Every cell Magic-extracted from its GDS with R and C (`extresist`, `cthresh 0`): ours from the generated GDS, the kit's read from the kit GDS.")?;
     writeln!(t, "- Each input: ideal PWL source (10 ps edges) -> two kit `inv_1` in series -> the cell pin. Each output: two kit `inv_1` in series as its load.")?;
-    writeln!(t, "- The cell alone on its own supply (its power is the cell's); drivers and loads on another source at the same voltage.")?;
+    writeln!(t, "- Four sources at the same voltage: the cell alone (its supply power is the cell's), the driver chains into the cell pins, a reference copy of those chains (below), and the loads.")?;
     writeln!(t, "- Pattern: every ordered pair of input vectors (56 transitions for three inputs, 12 for two), one vector per 10 ns slot.")?;
-    writeln!(t, "- Worst delay: the largest 50 %-to-50 % delay from a switching cell input pin to an output pin over every transition that switches an output. Average power: the cell supply's energy over the transition slots divided by their time. PDP: their product.")?;
+    writeln!(t, "- Worst delay: the largest 50 %-to-50 % delay from a switching cell input pin to an output pin over every transition that switches an output.")?;
+    writeln!(t, "- Average power, two figures, each an energy over the transition slots divided by their time: **supply only**, the cell supply's energy (all the bench reported before issue 25); **total**, that plus the energy the cell draws through its input pins. PDP: the worst delay times each; the goals use the total.")?;
+    writeln!(t, "- Input energy: the driver chains into the cell pins sit on one supply; a copy of every chain, driven by the same ideal source, sits on another with its end left open (the reference load). The input energy is the first supply's energy less the second's: the charge the pins take, the short-circuit energy a pin's slower edge costs its driver, and the charge a pin passes on through a transmission gate to an output and its load (tgmaj_1's COUT is charged from A or CIN, so its drivers pay for it, and that is in the total). Left out, for every cell alike: the drivers' energy into open ends, and the loads' own supply (as before). Chosen over each input's charge times VDD, which needs a rule for charge a pin hands back to its driver (sunk to ground, paid by no driver supply) and misses the driver's short-circuit part; the difference of the two supplies needs neither. Applied the same way to our cells and the kit's.")?;
     writeln!(t, "- FAIL: an output on the wrong side of 20 % / 80 % of VDD at the end of any slot, an expected output edge missing, or a simulation that did not finish; the reason is kept in the CSV.")?;
-    writeln!(t, "- The cell supply's power leaves out energy a cell draws through its input pins from the drivers: a cell that passes inputs through transmission gates (tgmaj_1 entirely) shows little supply power for that reason.")?;
+    writeln!(t, "- A cell that passes inputs through transmission gates shows little supply-only power: its energy is in the input column and the total. tgmaj_1's VPWR biases only its p devices' well, so its supply-only figure is leakage and junction displacement currents, near zero, its sign and size following the time step.")?;
     writeln!(t, "- Sweep: VDD 1.0-1.8 V x -40/27/125 C at tt, plus ss and ff at 1.8 V 27 C. Models: the kit's combined models, as the Liberty flow includes them.\n")?;
 
     let cells: Vec<(String, String)> = sources.iter().map(|s| (s.name(), s.label())).collect();
@@ -217,18 +310,27 @@ pub fn markdown(
     let area = |cell: &str| size(cell).map(|z| z.area_um2);
     let all_ok = |cell: &str| results.iter().filter(|r| r.cell == cell).all(|r| r.status == Status::Ok);
     let fa16 = find("gatelabs__fa16_1");
-    let (measured, met) = match (fa16.and_then(PointResult::pdp_j), kit.and_then(PointResult::pdp_j)) {
-        (Some(ours), Some(theirs)) => {
+    let pdps = |pdp: Metric| fa16.and_then(pdp).zip(kit.and_then(pdp));
+    let (measured, met) = match (pdps(PointResult::total_pdp_j), pdps(PointResult::pdp_j)) {
+        (Some((ours, theirs)), Some((ours_supply, theirs_supply))) => {
             let correct = all_ok("gatelabs__fa16_1");
             (
-                format!("PDP {} fJ = {:.2} x fa_1's {} fJ; {}", sig4(ours * 1e15), ours / theirs, sig4(theirs * 1e15),
-                    if correct { "correct at every point" } else { "FAIL at some point" }),
+                format!(
+                    "total PDP {} fJ = {:.2} x fa_1's {} fJ (supply only: {} fJ = {:.2} x fa_1's {} fJ); {}",
+                    sig4(ours * 1e15),
+                    ours / theirs,
+                    sig4(theirs * 1e15),
+                    sig4(ours_supply * 1e15),
+                    ours_supply / theirs_supply,
+                    sig4(theirs_supply * 1e15),
+                    if correct { "correct at every point" } else { "FAIL at some point" }
+                ),
                 if ours <= 0.6 * theirs && correct { "yes" } else { "no" },
             )
         }
         _ => ("not measured (fa16_1 or kit fa_1 missing or FAIL at this point)".into(), "-"),
     };
-    writeln!(t, "| fa16_1 PDP <= 0.6 x kit fa_1, correct at every sweep point | {measured} | {met} |")?;
+    writeln!(t, "| fa16_1 PDP <= 0.6 x kit fa_1 (total: supply + inputs), correct at every sweep point | {measured} | {met} |")?;
     let fa28 = find("gatelabs__fa28_1");
     let (measured, met) = match (fa28.and_then(|r| r.worst_delay_s), kit.and_then(|r| r.worst_delay_s), area("gatelabs__fa28_1"), area("sky130_fd_sc_hd__fa_1")) {
         (Some(ours), Some(theirs), Some(a_ours), Some(a_kit)) => (
@@ -251,10 +353,13 @@ pub fn markdown(
             points.push(r.point);
         }
     }
-    let metrics: [(&str, Metric, f64); 3] = [
+    let metrics: [(&str, Metric, f64); 6] = [
         ("Worst-case delay (ps)", |r| r.worst_delay_s, 1e12),
-        ("Average power (uW)", |r| r.average_power_w, 1e6),
-        ("PDP (fJ)", PointResult::pdp_j, 1e15),
+        ("Average power, cell supply only (uW)", |r| r.average_power_w, 1e6),
+        ("Average power drawn through the input pins (uW)", |r| r.input_power_w, 1e6),
+        ("Average power, total: supply + inputs (uW)", PointResult::total_power_w, 1e6),
+        ("PDP, cell supply only (fJ)", PointResult::pdp_j, 1e15),
+        ("PDP, total: supply + inputs (fJ)", PointResult::total_pdp_j, 1e15),
     ];
     for (title, metric, scale) in metrics {
         writeln!(t, "## {title}\n")?;
@@ -279,21 +384,24 @@ pub fn markdown(
         writeln!(t)?;
     }
     writeln!(t, "## At tt 1.8 V 27 C, with area and transistor count\n")?;
-    writeln!(t, "| cell | power (uW) | worst delay (ps) | PDP (fJ) | area (um^2) | transistors | status |\n|---|---|---|---|---|---|---|")?;
+    writeln!(t, "| cell | power, supply only (uW) | power, inputs (uW) | power, total (uW) | worst delay (ps) | PDP, supply only (fJ) | PDP, total (fJ) | area (um^2) | transistors | status |\n|---|---|---|---|---|---|---|---|---|---|")?;
     for (cell, label) in &cells {
         let r = find(cell);
         writeln!(
             t,
-            "| {label} | {} | {} | {} | {} | {} | {} |",
+            "| {label} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
             opt(r.and_then(|r| r.average_power_w), 1e6),
+            opt(r.and_then(|r| r.input_power_w), 1e6),
+            opt(r.and_then(PointResult::total_power_w), 1e6),
             opt(r.and_then(|r| r.worst_delay_s), 1e12),
             opt(r.and_then(PointResult::pdp_j), 1e15),
+            opt(r.and_then(PointResult::total_pdp_j), 1e15),
             area(cell).map_or("-".into(), sig4),
             size(cell).map_or("-".into(), |z| z.devices.to_string()),
             r.map_or("-", |r| if r.status == Status::Ok { "ok" } else { "FAIL" }),
         )?;
     }
-    writeln!(t, "\nBeside it, as context only, Table 1 of \"{SEED_TITLE}\" (section 4, Simulation results): 1.8 V, 50 MHz, room temperature. Not SKY130 and not comparable number for number: another process, simulator and testbench sizing.\n")?;
+    writeln!(t, "\nBeside it, as context only, Table 1 of \"{SEED_TITLE}\" (section 4, Simulation results): 1.8 V, 50 MHz, room temperature. Not SKY130 and not comparable number for number: another process, simulator and testbench sizing; the paper does not say whether its power counts what the input buffers spend on the cell's inputs.\n")?;
     writeln!(t, "| adder (seed Table 1) | power (uW) | delay (ps) | PDP (fJ) | transistors |\n|---|---|---|---|---|")?;
     for (name, p, d, pdp, n) in SEED_TABLE_1 {
         writeln!(t, "| {name} | {p} | {d} | {pdp} | {n} |")?;
@@ -354,26 +462,101 @@ mod tests {
         assert_eq!(sig4(0.0), "0");
     }
 
-    #[test]
-    fn csv_round_trip_keeps_fail_reasons() {
-        let point = SweepPoint::reference();
-        let r = PointResult {
-            cell: "gatelabs__x".into(),
-            label: "x".into(),
-            kit: false,
-            point,
-            worst_delay_s: Some(123.4e-12),
+    fn result(cell: &str, delay_ps: f64, supply_uw: f64, input_uw: f64, status: Status) -> PointResult {
+        let source = CellSource::parse(cell);
+        PointResult {
+            cell: source.name(),
+            label: source.label(),
+            kit: source.is_kit(),
+            point: SweepPoint::reference(),
+            worst_delay_s: Some(delay_ps * 1e-12),
             worst_arc: None,
-            average_power_w: Some(2e-6),
-            status: Status::Fail("slot 3, Y at 0.9 V".into()),
+            average_power_w: Some(supply_uw * 1e-6),
+            input_power_w: Some(input_uw * 1e-6),
+            status,
             seconds: 1.0,
-        };
+        }
+    }
+
+    #[test]
+    fn csv_round_trip_keeps_fail_reasons_and_both_powers() {
+        let r = result("x", 123.4, 2.0, 0.5, Status::Fail("slot 3, Y at 0.9 V".into()));
         let text = csv(&[r]);
         let rows = read_csv(&text, Path::new("s.csv")).unwrap();
         assert_eq!(rows[0].worst_delay_ps, Some(123.4));
+        assert_eq!(rows[0].avg_power_uw, Some(2.0));
         assert_eq!(rows[0].pdp_fj, Some(0.2468));
+        assert_eq!(rows[0].input_power_uw, Some(0.5));
+        assert_eq!(rows[0].total_power_uw, Some(2.5));
+        assert_eq!(rows[0].total_pdp_fj, Some(0.3085));
         assert_eq!(rows[0].status, "FAIL slot 3; Y at 0.9 V");
+        // A failed run without figures reads back empty.
+        let mut empty = result("x", 1.0, 1.0, 1.0, Status::Fail("no waveform".into()));
+        (empty.worst_delay_s, empty.average_power_w, empty.input_power_w) = (None, None, None);
+        let rows = read_csv(&csv(&[empty]), Path::new("s.csv")).unwrap();
+        assert_eq!((rows[0].total_power_uw, rows[0].total_pdp_fj), (None, None));
+    }
+
+    #[test]
+    fn a_missing_or_garbled_column_names_file_and_line() {
+        let good = csv(&[result("x", 123.4, 2.0, 0.5, Status::Ok), result("y", 76.87, 0.25, 3.1, Status::Ok)]);
+        assert_eq!(read_csv(&good, Path::new("s.csv")).unwrap().len(), 2);
+        let row3 = good.lines().nth(2).unwrap().to_string();
+        assert_eq!(row3, "gatelabs__y,tt,27,1.80,76.87,0.2500,0.01922,3.100,3.350,0.2575,ok");
+        let damaged = |with: &str| format!("{}{with}\n", good.lines().take(2).map(|l| format!("{l}\n")).collect::<String>());
+        let cases = [
+            // A column gone (the input power), a column added.
+            (row3.replacen(",3.100,", ",", 1), "10 columns, expected 11"),
+            (row3.replacen(",ok", ",x,ok", 1), "12 columns, expected 11"),
+            // A garbled number, an empty one in an ok row, an infinite one, an empty temperature.
+            (row3.replacen(",3.100,", ",3.1OO,", 1), "input_power_uw: bad number"),
+            (row3.replacen(",3.100,", ",,", 1), "an ok row without input_power_uw"),
+            (row3.replacen(",76.87,", ",inf,", 1), "not a finite number"),
+            (row3.replacen(",tt,27,", ",tt,,", 1), "temp_c is empty"),
+            // A total that is not the sum of its parts, a PDP not the product.
+            (row3.replacen(",3.350,", ",6.700,", 1), "total_power_uw 6.7 does not agree"),
+            (row3.replacen(",0.2575,", ",0.5150,", 1), "total_pdp_fj 0.515 does not agree"),
+            (row3.replacen(",0.01922,", ",0.03844,", 1), "pdp_fj 0.03844 does not agree"),
+            // A status that is neither.
+            (row3.replacen(",ok", ",fine", 1), "neither ok nor FAIL"),
+        ];
+        for (row, says) in cases {
+            assert_ne!(row, row3, "the damage applies: {says}");
+            let e = format!("{:#}", read_csv(&damaged(&row), Path::new("s.csv")).unwrap_err());
+            assert!(e.starts_with("s.csv:3: ") && e.contains(says), "{says}: {e}");
+        }
         let bad = read_csv(&format!("{CSV_HEADER}\na,b,c\n"), Path::new("s.csv")).unwrap_err();
         assert!(format!("{bad:#}").contains("s.csv:2"));
+        let old = read_csv("cell,corner,temp_c,vdd,worst_delay_ps,avg_power_uw,pdp_fj,status\n", Path::new("s.csv")).unwrap_err();
+        assert!(format!("{old:#}").contains("s.csv:1: header"));
+    }
+
+    #[test]
+    fn utc_minutes_from_known_times() {
+        let at = |s: u64| utc_minute(std::time::UNIX_EPOCH + std::time::Duration::from_secs(s));
+        assert_eq!(at(0), "1970-01-01 00:00 UTC");
+        assert_eq!(at(951_782_400), "2000-02-29 00:00 UTC");
+        assert_eq!(at(1_700_000_000), "2023-11-14 22:13 UTC");
+    }
+
+    /// The goal row of fa16_1's PDP in a report of kit fa_1 and fa16_1.
+    fn pdp_goal(fa16: PointResult, kit: PointResult) -> String {
+        let sources = [CellSource::parse("sky130_fd_sc_hd__fa_1"), CellSource::parse("cells/fa16_1")];
+        let t = markdown("test", &sources, &[kit, fa16], &[], &[], Path::new("build/m2"), Path::new("build/m2.md")).unwrap();
+        t.lines().find(|l| l.starts_with("| fa16_1 PDP")).unwrap().to_string()
+    }
+
+    #[test]
+    fn the_pdp_goal_is_judged_on_the_total_in_either_order() {
+        let kit = || result("sky130_fd_sc_hd__fa_1", 500.0, 2.0, 0.5, Status::Ok);
+        // Supply only 0.5 x the kit's, but the inputs make the total 0.8 x: missed.
+        let row = pdp_goal(result("cells/fa16_1", 500.0, 1.0, 1.0, Status::Ok), kit());
+        assert!(row.ends_with("| no |") && row.contains("= 0.80 x") && row.contains("supply only: 0.5000 fJ = 0.50 x"), "{row}");
+        // Supply only 0.8 x, the total 0.5 x: met.
+        let row = pdp_goal(result("cells/fa16_1", 500.0, 1.6, -0.35, Status::Ok), kit());
+        assert!(row.ends_with("| yes |") && row.contains("= 0.50 x") && row.contains("= 0.80 x"), "{row}");
+        // Met on the total but FAIL at a point: missed.
+        let row = pdp_goal(result("cells/fa16_1", 500.0, 1.0, 0.2, Status::Fail("x".into())), kit());
+        assert!(row.ends_with("| no |") && row.contains("FAIL at some point"), "{row}");
     }
 }
