@@ -225,6 +225,11 @@ adders`, extracted layout; that layout's committed sweep read 486.6 ps x 2.044 u
 **Now, re-routed by the negotiated router's restarts (d8fbde8; still 18 devices and 16 sites):
 478.4 ps x 2.042 uW = 0.9771 fJ, 0.83 x** (`make adders`, [m2.md](m2.md)). 0.6 x was not
 reached; below is why. The analysis and candidates below were measured on earlier routings.
+Those figures are the cell supply's alone. Since issue 25 the bench also counts the energy
+each cell draws through its input pins and judges the goal on the total (supply + inputs):
+478.4 ps x 4.709 uW = 2.253 fJ, 0.92 x fa_1's 558.0 ps x 4.390 uW = 2.450 fJ, fa16_1's inputs
+drawing 2.667 uW against fa_1's 2.279 uW (`make adders` at 04e9b3b, 2026-12-18 04:07 UTC;
+[m2.md](m2.md)). The candidates below were ranked on supply power only.
 
 Method. A script (not committed) wrote the bench's deck (two kit inv_1 per input and as
 the load, 56 transitions, 10 ns slots, the cell on its own supply) around any subckt and

@@ -9,7 +9,7 @@ No release is cut while a row stands here.
 
 | goal | measured | where | why |
 |---|---|---|---|
-| fa16_1 PDP <= 0.6 x kit fa_1 | 0.9771 fJ = 0.83 x fa_1's 1.178 fJ (tt 1.8 V 27 C) | docs/m2.md, docs/m2/sweep.csv, docs/bench/routers.md | the TG carry and the H/HN inverters cost energy the 16-device cell of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)" (section 3) does not show (docs/m2_cells.md, "fa16_1 PDP") |
+| fa16_1 PDP <= 0.6 x kit fa_1 | on the total (cell supply + input pins, issue 25): 2.253 fJ = 0.92 x fa_1's 2.450 fJ; supply only 0.9771 fJ = 0.83 x fa_1's 1.178 fJ (tt 1.8 V 27 C; `make adders` at 04e9b3b, 2026-12-18) | docs/m2.md, docs/m2/sweep.csv, docs/bench/routers.md | the TG carry and the H/HN inverters cost energy the 16-device cell of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)" (section 3) does not show (docs/m2_cells.md, "fa16_1 PDP"); counting the inputs widens the gap, fa16_1's drawing 2.667 uW against fa_1's 2.279 uW |
 | fa16_1 correct at every sweep point | FAIL at tt -40 C 1.0 V: SUM at 0.690 V at the end of a slot (66 checks) | docs/m2.md, docs/bench/routers.md | a pass output does not restore at 1.0 V and -40 C; the kit's fa_1 fails at that point too |
 | fa28_1 worst delay within 5 % of kit fa_1 at no more area | delay met (504.2 ps, -9.6 %); area 21.27 against 20.02 um^2 (17 sites against 16) | docs/m2.md, docs/m2_cells.md | the 28 devices with the COUT inverter in two fingers do not route in 16 sites (docs/m2_cells.md, "Routing the full adders, and the misses") |
 | ha_1 <= 10 sites | 11 sites | docs/m2_cells.md | the 10-site redraw left SUM an undriven pass output above max_transition at every corner |
