@@ -1,7 +1,9 @@
 //! The M2 adder bench end to end on the CI subset: kit fa_1 and our fa16_1 and fa28_1
-//! at tt 1.8 V 27 C and 1.0 V -40 C re-simulated and held to the committed docs/m2/sweep.csv
-//! (same status, a FAIL with the same reason, figures within 3 %), and xnx2_1 and fa28_1
-//! correct while a copy with one contact removed is a FAIL that names the output.
+//! at tt 1.8 V 27 C and 1.0 V -40 C, and tgmaj_1 at tt 1.8 V 27 C, re-simulated and held to the
+//! committed docs/m2/sweep.csv (same status, a FAIL with the same reason, figures within 3 %:
+//! delay, both powers and both PDPs), and xnx2_1 and fa28_1 correct while a copy with one
+//! contact removed is a FAIL that names the output. `adders_energy` holds the energy figures of
+//! the same runs to an independent bench.
 use gatelabs::adderbench::cells::{self, BenchCell, CellLogic, CellSource};
 use gatelabs::adderbench::report::{read_csv, status_text};
 use gatelabs::adderbench::{run_point, PointResult, Status, SweepPoint, FIRST_STEP_S};
@@ -25,7 +27,7 @@ fn buffer() -> String {
 /// `cell` prepared (built, extracted) into its scratch folder and simulated at `point`, once
 /// per test run: the tests that need the same run share it (fa28_1 at the reference point is
 /// both held to the committed sweep and the intact side of the contact test).
-fn simulated(cell: &str, point: SweepPoint) -> Arc<(BenchCell, PathBuf, PointResult)> {
+pub(crate) fn simulated(cell: &str, point: SweepPoint) -> Arc<(BenchCell, PathBuf, PointResult)> {
     static RUNS: OnceLock<Mutex<HashMap<String, Arc<OnceLock<Arc<(BenchCell, PathBuf, PointResult)>>>>>> = OnceLock::new();
     let source = CellSource::parse(cell);
     let key = format!("{}_{}", source.name(), point.name());
@@ -40,8 +42,9 @@ fn simulated(cell: &str, point: SweepPoint) -> Arc<(BenchCell, PathBuf, PointRes
 }
 
 /// Re-simulates `cell` at `point` and holds it to its row in the committed docs/m2/sweep.csv:
-/// the same status; on a FAIL the same reason (see [`same_failure`]); and delay, power and PDP
-/// within 3 % wherever the committed row has them (a FAIL row keeps the transitions that did switch).
+/// the same status; on a FAIL the same reason (see [`same_failure`]); and delay, the supply's,
+/// the inputs' and the total power, and both PDPs within 3 % wherever the committed row has them
+/// (a FAIL row keeps the transitions that did switch).
 fn reproduces_the_committed_sweep(cell: &str, point: SweepPoint) {
     let source = CellSource::parse(cell);
     let run = simulated(cell, point);
@@ -79,10 +82,13 @@ fn reproduces_the_committed_sweep(cell: &str, point: SweepPoint) {
     close(r.worst_delay_s.map(|s| s * 1e12), committed.worst_delay_ps, "delay (ps)");
     close(r.average_power_w.map(|w| w * 1e6), committed.avg_power_uw, "power (uW)");
     close(r.pdp_j().map(|j| j * 1e15), committed.pdp_fj, "PDP (fJ)");
+    close(r.input_power_w.map(|w| w * 1e6), committed.input_power_uw, "input power (uW)");
+    close(r.total_power_w().map(|w| w * 1e6), committed.total_power_uw, "total power (uW)");
+    close(r.total_pdp_j().map(|j| j * 1e15), committed.total_pdp_fj, "total PDP (fJ)");
 }
 
 /// How far a re-simulated figure (delay, power, PDP, a settled level) may stray from the committed one.
-const RELATIVE: f64 = 0.03;
+pub(crate) const RELATIVE: f64 = 0.03;
 
 /// Whether two FAIL texts name the same failure: word for word the same transition, output,
 /// way of failing and count of further failures, and every level in volts (a word with a
@@ -142,6 +148,11 @@ fn fa28_1_reproduces_the_committed_sweep() {
 fn fa16_1_reproduces_the_committed_sweep() {
     reproduces_the_committed_sweep("cells/fa16_1", SweepPoint::reference());
     reproduces_the_committed_sweep("cells/fa16_1", cold_low_supply());
+}
+
+#[test]
+fn tgmaj_1_reproduces_the_committed_sweep() {
+    reproduces_the_committed_sweep("cells/tgmaj_1", SweepPoint::reference());
 }
 
 #[test]

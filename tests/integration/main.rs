@@ -5,6 +5,7 @@
 //! Nothing here is skipped: the measurements (benchmarks, report tables) are in
 //! benches/measure, which includes some of the support files below.
 mod adders;
+mod adders_energy;
 mod blocks_chains;
 mod blocks_common;
 mod build_cli;
