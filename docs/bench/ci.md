@@ -135,6 +135,7 @@ characterization: 1788 transients at each corner for fa28_1 (6 arcs, 18 sensitiz
 |---|---|---|---|
 | sign-off LVS of every cell, and W and L just past and inside netgen's tolerance (issue 34; docs/signoff.md) | 16 netgen runs against each cell's CDL and 128 against copies of it, on the extraction views_libs already made (now `views_support::prepared`, shared): no extraction added | 1.9 s of wall time for both tests together (each prints its own: 1.9 s and 1.8 s, side by side); the module 10.2 s wall, 19.1 CPU s, of which the shared extraction of the 16 cells 14.2 s | `/usr/bin/time taskset -c 2,3 cargo test --release --test integration signoff_lvs_cells:: -- --test-threads 2` at b62c105, 2026-12-17 23:01 UTC |
 | reports read whole (issue 35; docs/signoff.md): Magic's, the kit deck's and netgen's reports damaged by a shim of the tool ahead of PATH, through `gatelabs signoff` and `gatelabs grade` | `reports_magic` (2 tests: 3 sign-offs, 2 gradings), `reports_klayout` (6: 3 sign-offs, 3 gradings), `reports_netgen` (5: 3 sign-offs, 2 gradings); the readers' unit tests; 5 more `blocks_common` tests on committed reports | `reports_magic` 8.8 s and 9.1 s (two runs), `reports_klayout` 27.8 s, `reports_netgen` 33.6 s wall (54.7 CPU s); unit tests and `blocks_common` about 1 s together | each module alone, `cargo test --release --test integration <module>:: -- --test-threads 2` pinned to two cores of their own (`taskset -c 4,5`, `2,3`, `6,7`) on 2026-12-17 and 18 while other builds and tests ran on the other cores, at a929db9, 2edcbe6 and 6dc8fd6 |
+| the adder bench's input energy (issue 25 item 4; docs/m2.md): every bench deck carries a reference copy of its driver chains; `adders` holds tgmaj_1 at tt 1.8 V 27 C and the new columns to the committed sweep; `adders_energy` re-measures tgmaj_1 and fa16_1 on a deck of its own | one more bench run (tgmaj_1, 9 s), two independent decks (tgmaj_1 8 s, fa16_1 14 s), and the two more inverters per input in each of the module's nine bench runs (fa_1's deck 23.2 -> 26.4 s, fa16_1's 13.0 -> 13.5 s, each alone on one core, two runs each) | about 45 CPU s by its parts, some 23 s of the stage's wall time on two cores. The modules whole: `adders` before, 92.7-98.7 s wall and 141-152 CPU s (four runs); `adders` and `adders_energy` after, 92.9-118.4 s wall and 178-220 CPU s (three runs); 6-8 of the machine's 8 cores were busy with other work, so these spread wide | `/usr/bin/time taskset -c 2,3 cargo test -q --release --test integration adders -- --test-threads=2` with the bench at 04e9b3b and the tests as 9ea1816 commits them, against `adders::` at f0039af, 2026-12-18 04:40-05:15 UTC |
 
 ## Targets (issue 24 item 5), measured in ci6 at 59a51df
 
