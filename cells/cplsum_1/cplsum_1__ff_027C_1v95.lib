@@ -51,17 +51,17 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
     }
     cell ("gatelabs__cplsum_1") {
         area : 13.763;
-        cell_leakage_power : 0.056740;
+        cell_leakage_power : 0.056739;
         leakage_power () {
             value : 0.060418;
             when : "!CIN&!H";
         }
         leakage_power () {
-            value : 0.074755;
+            value : 0.074754;
             when : "!CIN&H";
         }
         leakage_power () {
-            value : 0.044459;
+            value : 0.044458;
             when : "CIN&!H";
         }
         leakage_power () {
@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0088000;
-            rise_capacitance : 0.0054434;
-            fall_capacitance : 0.012157;
+            capacitance : 0.0092359;
+            rise_capacitance : 0.0057802;
+            fall_capacitance : 0.012692;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010693;
-            rise_capacitance : 0.0010687;
-            fall_capacitance : 0.0010700;
+            capacitance : 0.0011890;
+            rise_capacitance : 0.0011890;
+            fall_capacitance : 0.0011890;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0010196;
-            rise_capacitance : 0.0010199;
-            fall_capacitance : 0.0010194;
+            capacitance : 0.0011613;
+            rise_capacitance : 0.0011612;
+            fall_capacitance : 0.0011615;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.089653;
+            max_capacitance : 0.075081;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11998, 0.13224, 0.16417, 0.24613, 0.45637, 1.0082, 2.4769", \
-                        "0.12346, 0.13568, 0.16754, 0.24944, 0.45981, 1.0117, 2.4805", \
-                        "0.13127, 0.14338, 0.17489, 0.25637, 0.46701, 1.0195, 2.4885", \
-                        "0.14948, 0.16135, 0.19230, 0.27300, 0.48388, 1.0376, 2.5074", \
-                        "0.20073, 0.21296, 0.24180, 0.31359, 0.52397, 1.0787, 2.5500", \
-                        "0.35462, 0.37115, 0.41097, 0.49862, 0.68548, 1.1707, 2.6434", \
-                        "0.68067, 0.70230, 0.75506, 0.87392, 1.1178, 1.6163, 2.9087");
+                    values ("0.15292, 0.16662, 0.20228, 0.29525, 0.54288, 1.2101, 3.0002", \
+                        "0.15634, 0.17004, 0.20579, 0.29894, 0.54669, 1.2138, 3.0039", \
+                        "0.16277, 0.17644, 0.21220, 0.30564, 0.55381, 1.2209, 3.0107", \
+                        "0.17725, 0.19093, 0.22674, 0.32071, 0.56963, 1.2367, 3.0259", \
+                        "0.22983, 0.24157, 0.27108, 0.35797, 0.60703, 1.2732, 3.0607", \
+                        "0.39332, 0.40957, 0.44938, 0.53889, 0.74468, 1.3554, 3.1394", \
+                        "0.73348, 0.75507, 0.80844, 0.93073, 1.1854, 1.7347, 3.3197");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10243, 0.10905, 0.12536, 0.16509, 0.26304, 0.50568, 1.1032", \
-                        "0.10622, 0.11285, 0.12918, 0.16893, 0.26691, 0.50952, 1.1070", \
-                        "0.11708, 0.12369, 0.14001, 0.17980, 0.27781, 0.52044, 1.1180", \
-                        "0.14435, 0.15092, 0.16728, 0.20720, 0.30534, 0.54800, 1.1455", \
-                        "0.19689, 0.20350, 0.21993, 0.26027, 0.35877, 0.60176, 1.1996", \
-                        "0.29291, 0.29971, 0.31631, 0.35635, 0.45504, 0.70045, 1.3004", \
-                        "0.48526, 0.49266, 0.51006, 0.55046, 0.64822, 0.89228, 1.4984");
+                    values ("0.10819, 0.11453, 0.13086, 0.17226, 0.27599, 0.53355, 1.1679", \
+                        "0.11265, 0.11902, 0.13537, 0.17679, 0.28051, 0.53799, 1.1724", \
+                        "0.12418, 0.13058, 0.14697, 0.18841, 0.29210, 0.54962, 1.1839", \
+                        "0.15205, 0.15849, 0.17498, 0.21649, 0.32016, 0.57753, 1.2117", \
+                        "0.20624, 0.21275, 0.22934, 0.27107, 0.37483, 0.63226, 1.2663", \
+                        "0.30434, 0.31109, 0.32799, 0.36985, 0.47360, 0.73101, 1.3649", \
+                        "0.49831, 0.50565, 0.52330, 0.56567, 0.66963, 0.92671, 1.5608");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065779, 0.078877, 0.11434, 0.20936, 0.46460, 1.1469, 2.9691", \
-                        "0.065774, 0.078926, 0.11429, 0.20957, 0.46454, 1.1468, 2.9692", \
-                        "0.065795, 0.078866, 0.11442, 0.20941, 0.46447, 1.1468, 2.9690", \
-                        "0.066013, 0.079057, 0.11437, 0.20963, 0.46450, 1.1467, 2.9690", \
-                        "0.074051, 0.084716, 0.11568, 0.21011, 0.46455, 1.1469, 2.9693", \
-                        "0.095389, 0.11079, 0.14735, 0.22804, 0.46619, 1.1468, 2.9692", \
-                        "0.11643, 0.13640, 0.18464, 0.29415, 0.51880, 1.1510, 2.9692");
+                    values ("0.094577, 0.10977, 0.15047, 0.25972, 0.55238, 1.3351, 3.4258", \
+                        "0.094508, 0.10981, 0.15053, 0.25954, 0.55239, 1.3350, 3.4256", \
+                        "0.094598, 0.10978, 0.15053, 0.25964, 0.55233, 1.3350, 3.4259", \
+                        "0.094625, 0.10981, 0.15059, 0.25964, 0.55238, 1.3350, 3.4259", \
+                        "0.095719, 0.11091, 0.15125, 0.25979, 0.55231, 1.3349, 3.4259", \
+                        "0.11853, 0.13382, 0.17100, 0.26237, 0.55324, 1.3352, 3.4258", \
+                        "0.14682, 0.16685, 0.21581, 0.32976, 0.57621, 1.3375, 3.4260");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039752, 0.045978, 0.062280, 0.10348, 0.20277, 0.43741, 1.0077", \
-                        "0.039761, 0.045970, 0.062271, 0.10353, 0.20278, 0.43747, 1.0078", \
-                        "0.040162, 0.046688, 0.062902, 0.10368, 0.20288, 0.43747, 1.0078", \
-                        "0.045705, 0.051933, 0.067849, 0.10617, 0.20269, 0.43737, 1.0077", \
-                        "0.062028, 0.068334, 0.083265, 0.11898, 0.20847, 0.43757, 1.0079", \
-                        "0.094860, 0.10319, 0.12147, 0.15918, 0.23847, 0.44989, 1.0095", \
-                        "0.15401, 0.16597, 0.19226, 0.24549, 0.33725, 0.51780, 1.0334");
+                    values ("0.049291, 0.055899, 0.073000, 0.11622, 0.22117, 0.47385, 1.0961", \
+                        "0.049262, 0.055867, 0.072981, 0.11621, 0.22117, 0.47382, 1.0964", \
+                        "0.049229, 0.055836, 0.072941, 0.11618, 0.22115, 0.47386, 1.0960", \
+                        "0.053764, 0.059821, 0.075825, 0.11765, 0.22126, 0.47389, 1.0966", \
+                        "0.070396, 0.075712, 0.089805, 0.12792, 0.22847, 0.47718, 1.0983", \
+                        "0.10812, 0.11465, 0.13035, 0.16585, 0.25403, 0.49147, 1.1052", \
+                        "0.17569, 0.18606, 0.20865, 0.25726, 0.34931, 0.55182, 1.1334");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032660, 0.035802, 0.044064, 0.065309, 0.12292, 0.27675, 0.68576", \
-                        "0.033026, 0.036122, 0.044256, 0.065395, 0.12278, 0.27660, 0.68571", \
-                        "0.035037, 0.038054, 0.046011, 0.066935, 0.12308, 0.27711, 0.68624", \
-                        "0.041190, 0.044192, 0.052067, 0.072817, 0.12757, 0.28022, 0.68966", \
-                        "0.055899, 0.059240, 0.067781, 0.089145, 0.14410, 0.28990, 0.69984", \
-                        "0.089980, 0.093790, 0.10348, 0.12730, 0.18473, 0.33032, 0.72457", \
-                        "0.16732, 0.17182, 0.18311, 0.21043, 0.27494, 0.42728, 0.81399");
+                    values ("0.039598, 0.042807, 0.051134, 0.072439, 0.12740, 0.28436, 0.71393", \
+                        "0.039680, 0.042850, 0.051110, 0.072383, 0.12744, 0.28437, 0.71390", \
+                        "0.041053, 0.044148, 0.052268, 0.073435, 0.12859, 0.28479, 0.71427", \
+                        "0.046350, 0.049381, 0.057371, 0.078357, 0.13348, 0.28722, 0.71654", \
+                        "0.060459, 0.063660, 0.071901, 0.093019, 0.14807, 0.29501, 0.72384", \
+                        "0.092727, 0.096330, 0.10557, 0.12855, 0.18506, 0.33068, 0.74266", \
+                        "0.16527, 0.16949, 0.18020, 0.20648, 0.26917, 0.41930, 0.80587");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028417, 0.026853, 0.022674, 0.011380, -0.018910, -0.099681, -0.31527", \
-                        "0.028087, 0.026559, 0.022366, 0.011061, -0.019217, -0.099988, -0.31561", \
-                        "0.027847, 0.026303, 0.022135, 0.010838, -0.019439, -0.10019, -0.31580", \
-                        "0.028000, 0.026434, 0.022282, 0.011041, -0.019192, -0.099961, -0.31556", \
-                        "0.029339, 0.027758, 0.023571, 0.012345, -0.017849, -0.098576, -0.31420", \
-                        "0.033526, 0.031900, 0.027627, 0.016341, -0.013824, -0.094554, -0.31011", \
-                        "0.063906, 0.059521, 0.049325, 0.027976, -0.0032148, -0.083934, -0.29956");
+                    values ("0.026965, 0.025312, 0.020935, 0.0094111, -0.021015, -0.10187, -0.31751", \
+                        "0.026851, 0.025201, 0.020830, 0.0093079, -0.021121, -0.10198, -0.31762", \
+                        "0.026846, 0.025204, 0.020844, 0.0093276, -0.021110, -0.10198, -0.31763", \
+                        "0.027186, 0.025555, 0.021219, 0.0097225, -0.020726, -0.10162, -0.31728", \
+                        "0.028566, 0.026935, 0.022603, 0.011117, -0.019347, -0.10026, -0.31598", \
+                        "0.032525, 0.030875, 0.026513, 0.014991, -0.015532, -0.096566, -0.31229", \
+                        "0.054571, 0.050776, 0.041795, 0.024776, -0.0059245, -0.087155, -0.30315");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11998, 0.13224, 0.16417, 0.24613, 0.45637, 1.0082, 2.4769", \
-                        "0.12346, 0.13568, 0.16754, 0.24944, 0.45981, 1.0117, 2.4805", \
-                        "0.13127, 0.14338, 0.17489, 0.25637, 0.46701, 1.0195, 2.4885", \
-                        "0.14948, 0.16135, 0.19230, 0.27300, 0.48388, 1.0376, 2.5074", \
-                        "0.19040, 0.20236, 0.23324, 0.31359, 0.52397, 1.0787, 2.5500", \
-                        "0.27043, 0.28313, 0.31564, 0.39844, 0.61180, 1.1693, 2.6434", \
-                        "0.42543, 0.43954, 0.47495, 0.56337, 0.78751, 1.3609, 2.8473");
+                    values ("0.15292, 0.16662, 0.20228, 0.29525, 0.54288, 1.2101, 3.0002", \
+                        "0.15634, 0.17004, 0.20579, 0.29894, 0.54669, 1.2138, 3.0039", \
+                        "0.16277, 0.17644, 0.21220, 0.30564, 0.55381, 1.2209, 3.0107", \
+                        "0.17725, 0.19093, 0.22674, 0.32071, 0.56963, 1.2367, 3.0259", \
+                        "0.21406, 0.22777, 0.26381, 0.35797, 0.60703, 1.2732, 3.0607", \
+                        "0.28917, 0.30372, 0.34124, 0.43794, 0.68947, 1.3554, 3.1394", \
+                        "0.43511, 0.45098, 0.49139, 0.59406, 0.85673, 1.5349, 3.3197");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10243, 0.10905, 0.12536, 0.16509, 0.26304, 0.50568, 1.1032", \
-                        "0.10622, 0.11285, 0.12918, 0.16893, 0.26691, 0.50952, 1.1070", \
-                        "0.11708, 0.12369, 0.14001, 0.17980, 0.27781, 0.52044, 1.1180", \
-                        "0.14435, 0.15092, 0.16728, 0.20720, 0.30534, 0.54800, 1.1455", \
-                        "0.19689, 0.20350, 0.21993, 0.26027, 0.35877, 0.60176, 1.1996", \
-                        "0.29291, 0.29971, 0.31631, 0.35635, 0.45504, 0.70045, 1.3004", \
-                        "0.48526, 0.49266, 0.51006, 0.55046, 0.64822, 0.89228, 1.4984");
+                    values ("0.10819, 0.11453, 0.13086, 0.17226, 0.27599, 0.53355, 1.1679", \
+                        "0.11265, 0.11902, 0.13537, 0.17679, 0.28051, 0.53799, 1.1724", \
+                        "0.12418, 0.13058, 0.14697, 0.18841, 0.29210, 0.54962, 1.1839", \
+                        "0.15205, 0.15849, 0.17498, 0.21649, 0.32016, 0.57753, 1.2117", \
+                        "0.20624, 0.21275, 0.22934, 0.27107, 0.37483, 0.63226, 1.2663", \
+                        "0.30434, 0.31109, 0.32799, 0.36985, 0.47360, 0.73101, 1.3649", \
+                        "0.49831, 0.50565, 0.52330, 0.56567, 0.66963, 0.92671, 1.5608");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065779, 0.078877, 0.11434, 0.20936, 0.46460, 1.1469, 2.9691", \
-                        "0.065774, 0.078926, 0.11429, 0.20957, 0.46454, 1.1468, 2.9692", \
-                        "0.065795, 0.078866, 0.11442, 0.20941, 0.46447, 1.1468, 2.9690", \
-                        "0.066013, 0.079057, 0.11437, 0.20963, 0.46450, 1.1467, 2.9690", \
-                        "0.067920, 0.080705, 0.11568, 0.21011, 0.46455, 1.1469, 2.9693", \
-                        "0.072450, 0.084806, 0.11944, 0.21293, 0.46619, 1.1468, 2.9692", \
-                        "0.077206, 0.090207, 0.12454, 0.21832, 0.47197, 1.1510, 2.9692");
+                    values ("0.094577, 0.10977, 0.15047, 0.25972, 0.55238, 1.3351, 3.4258", \
+                        "0.094508, 0.10981, 0.15053, 0.25954, 0.55239, 1.3350, 3.4256", \
+                        "0.094598, 0.10978, 0.15053, 0.25964, 0.55233, 1.3350, 3.4259", \
+                        "0.094625, 0.10981, 0.15059, 0.25964, 0.55238, 1.3350, 3.4259", \
+                        "0.095719, 0.11091, 0.15125, 0.25979, 0.55231, 1.3349, 3.4259", \
+                        "0.099754, 0.11465, 0.15472, 0.26237, 0.55324, 1.3352, 3.4258", \
+                        "0.10411, 0.11951, 0.15984, 0.26806, 0.55923, 1.3375, 3.4260");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039752, 0.045978, 0.062280, 0.10348, 0.20265, 0.43739, 1.0077", \
-                        "0.039761, 0.045970, 0.062271, 0.10348, 0.20267, 0.43735, 1.0076", \
-                        "0.039772, 0.045995, 0.062283, 0.10348, 0.20267, 0.43738, 1.0076", \
-                        "0.040132, 0.046263, 0.062438, 0.10352, 0.20269, 0.43737, 1.0077", \
-                        "0.043386, 0.049029, 0.064451, 0.10468, 0.20322, 0.43757, 1.0079", \
-                        "0.049649, 0.054598, 0.068427, 0.10647, 0.20455, 0.44040, 1.0095", \
-                        "0.060756, 0.065238, 0.077403, 0.11144, 0.20523, 0.44016, 1.0164");
+                    values ("0.049291, 0.055899, 0.073000, 0.11622, 0.22117, 0.47385, 1.0961", \
+                        "0.049262, 0.055867, 0.072981, 0.11621, 0.22117, 0.47382, 1.0964", \
+                        "0.049229, 0.055836, 0.072941, 0.11618, 0.22115, 0.47386, 1.0960", \
+                        "0.049311, 0.055858, 0.072958, 0.11618, 0.22116, 0.47389, 1.0966", \
+                        "0.051091, 0.057345, 0.073956, 0.11674, 0.22149, 0.47411, 1.0966", \
+                        "0.055638, 0.061429, 0.076930, 0.11818, 0.22201, 0.47450, 1.0969", \
+                        "0.063822, 0.069215, 0.083317, 0.12198, 0.22378, 0.47508, 1.0975");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071107, 0.081439, 0.10874, 0.17972, 0.36393, 0.84941, 2.1418", \
-                        "0.076611, 0.086838, 0.11389, 0.18456, 0.36879, 0.85454, 2.1471", \
-                        "0.090386, 0.10036, 0.12694, 0.19705, 0.38119, 0.86744, 2.1605", \
-                        "0.12445, 0.13426, 0.16032, 0.22965, 0.41337, 0.89990, 2.1936", \
-                        "0.20073, 0.21296, 0.24180, 0.31085, 0.49371, 0.97994, 2.2742", \
-                        "0.35462, 0.37115, 0.41097, 0.49862, 0.68548, 1.1707, 2.4644", \
-                        "0.68067, 0.70230, 0.75506, 0.87392, 1.1178, 1.6163, 2.9087");
+                    values ("0.10049, 0.11226, 0.14291, 0.22233, 0.42876, 0.97372, 2.4251", \
+                        "0.10518, 0.11683, 0.14735, 0.22660, 0.43326, 0.97857, 2.4302", \
+                        "0.11749, 0.12890, 0.15902, 0.23795, 0.44482, 0.99076, 2.4428", \
+                        "0.14996, 0.16113, 0.19071, 0.26894, 0.47560, 1.0221, 2.4749", \
+                        "0.22983, 0.24157, 0.27108, 0.34857, 0.55414, 1.1003, 2.5538", \
+                        "0.39332, 0.40957, 0.44938, 0.53889, 0.74468, 1.2890, 2.7413", \
+                        "0.73348, 0.75507, 0.80844, 0.93073, 1.1854, 1.7347, 3.1829");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049030, 0.055579, 0.071904, 0.11198, 0.21049, 0.45359, 1.0516", \
-                        "0.045559, 0.052195, 0.068643, 0.10883, 0.20743, 0.45071, 1.0487", \
-                        "0.042338, 0.049001, 0.065486, 0.10581, 0.20457, 0.44790, 1.0461", \
-                        "0.036130, 0.043831, 0.061951, 0.10347, 0.20194, 0.44528, 1.0433", \
-                        "0.020002, 0.029419, 0.051482, 0.097972, 0.20069, 0.44363, 1.0416", \
-                        "-0.030360, -0.017687, 0.012395, 0.074582, 0.19434, 0.44845, 1.0470", \
-                        "-0.17047, -0.15263, -0.11084, -0.021393, 0.14604, 0.44784, 1.0715");
+                    values ("0.063629, 0.070151, 0.086784, 0.12847, 0.23213, 0.48914, 1.1226", \
+                        "0.061324, 0.067824, 0.084427, 0.12610, 0.22973, 0.48677, 1.1204", \
+                        "0.058593, 0.065123, 0.081807, 0.12363, 0.22748, 0.48472, 1.1182", \
+                        "0.053804, 0.060855, 0.078551, 0.12164, 0.22633, 0.48446, 1.1189", \
+                        "0.041681, 0.050131, 0.070321, 0.11689, 0.22600, 0.48675, 1.1235", \
+                        "-0.0011640, 0.010819, 0.038710, 0.098810, 0.22131, 0.49265, 1.1359", \
+                        "-0.13143, -0.11384, -0.072806, 0.013710, 0.18229, 0.49507, 1.1625");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.055582, 0.068940, 0.10414, 0.19703, 0.44459, 1.1058, 2.8713", \
-                        "0.055686, 0.069026, 0.10418, 0.19714, 0.44482, 1.1058, 2.8714", \
-                        "0.055903, 0.069110, 0.10422, 0.19718, 0.44483, 1.1058, 2.8716", \
-                        "0.057184, 0.069626, 0.10426, 0.19703, 0.44464, 1.1058, 2.8716", \
-                        "0.074051, 0.084716, 0.11394, 0.19884, 0.44486, 1.1059, 2.8716", \
-                        "0.095389, 0.11079, 0.14735, 0.22804, 0.45028, 1.1059, 2.8717", \
-                        "0.11643, 0.13640, 0.18464, 0.29415, 0.51880, 1.1155, 2.8714");
+                    values ("0.081541, 0.095796, 0.13454, 0.23875, 0.51719, 1.2612, 3.2477", \
+                        "0.081481, 0.095961, 0.13465, 0.23877, 0.51732, 1.2611, 3.2478", \
+                        "0.081475, 0.096019, 0.13482, 0.23871, 0.51727, 1.2612, 3.2479", \
+                        "0.081501, 0.096008, 0.13481, 0.23873, 0.51736, 1.2612, 3.2477", \
+                        "0.091406, 0.10398, 0.13910, 0.23903, 0.51724, 1.2611, 3.2479", \
+                        "0.11853, 0.13382, 0.17100, 0.26108, 0.51912, 1.2612, 3.2478", \
+                        "0.14682, 0.16685, 0.21581, 0.32976, 0.57621, 1.2648, 3.2480");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038804, 0.045129, 0.061723, 0.10339, 0.20277, 0.43741, 1.0077", \
-                        "0.039333, 0.045649, 0.062067, 0.10353, 0.20278, 0.43747, 1.0078", \
-                        "0.040162, 0.046688, 0.062902, 0.10368, 0.20288, 0.43747, 1.0078", \
-                        "0.045705, 0.051933, 0.067849, 0.10617, 0.20266, 0.43735, 1.0077", \
-                        "0.062028, 0.068334, 0.083265, 0.11898, 0.20847, 0.43692, 1.0073", \
-                        "0.094860, 0.10319, 0.12147, 0.15918, 0.23847, 0.44989, 1.0068", \
-                        "0.15401, 0.16597, 0.19226, 0.24549, 0.33725, 0.51780, 1.0334");
+                    values ("0.046107, 0.052892, 0.070436, 0.11427, 0.21978, 0.47286, 1.0955", \
+                        "0.046203, 0.052956, 0.070455, 0.11427, 0.21975, 0.47287, 1.0956", \
+                        "0.047661, 0.054021, 0.070966, 0.11460, 0.22000, 0.47308, 1.0959", \
+                        "0.053764, 0.059821, 0.075825, 0.11765, 0.22126, 0.47386, 1.0966", \
+                        "0.070396, 0.075712, 0.089805, 0.12792, 0.22847, 0.47718, 1.0983", \
+                        "0.10812, 0.11465, 0.13035, 0.16585, 0.25403, 0.49147, 1.1052", \
+                        "0.17569, 0.18606, 0.20865, 0.25726, 0.34931, 0.55182, 1.1334");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10511, 0.11721, 0.14853, 0.22892, 0.43757, 0.98877, 2.4574", \
-                        "0.10935, 0.12140, 0.15262, 0.23296, 0.44173, 0.99307, 2.4618", \
-                        "0.12084, 0.13271, 0.16361, 0.24374, 0.45282, 1.0047, 2.4737", \
-                        "0.14939, 0.16105, 0.19150, 0.27104, 0.48012, 1.0327, 2.5024", \
-                        "0.20969, 0.22154, 0.25226, 0.33164, 0.54032, 1.0932, 2.5638", \
-                        "0.33065, 0.34335, 0.37571, 0.45825, 0.67066, 1.2260, 2.6984", \
-                        "0.57925, 0.59340, 0.62907, 0.71811, 0.94278, 1.5150, 2.9989");
+                    values ("0.13854, 0.15258, 0.18942, 0.28563, 0.53873, 1.2109, 3.0040", \
+                        "0.14275, 0.15678, 0.19356, 0.28969, 0.54273, 1.2149, 3.0079", \
+                        "0.15436, 0.16827, 0.20482, 0.30062, 0.55334, 1.2253, 3.0181", \
+                        "0.18474, 0.19844, 0.23448, 0.32931, 0.58087, 1.2518, 3.0441", \
+                        "0.25247, 0.26620, 0.30212, 0.39612, 0.64551, 1.3135, 3.1034", \
+                        "0.39267, 0.40712, 0.44463, 0.54119, 0.79177, 1.4565, 3.2401", \
+                        "0.68623, 0.70210, 0.74272, 0.84559, 1.1077, 1.7823, 3.5616");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060523, 0.067001, 0.083178, 0.12294, 0.22108, 0.46384, 1.0615", \
-                        "0.065517, 0.072013, 0.088226, 0.12803, 0.22617, 0.46903, 1.0665", \
-                        "0.079797, 0.086330, 0.10263, 0.14259, 0.24090, 0.48377, 1.0815", \
-                        "0.11740, 0.12402, 0.14050, 0.18075, 0.27947, 0.52269, 1.1207", \
-                        "0.20167, 0.21019, 0.22982, 0.27197, 0.37140, 0.61556, 1.2146", \
-                        "0.36832, 0.38053, 0.40897, 0.46830, 0.58086, 0.82706, 1.4282", \
-                        "0.70670, 0.72354, 0.76331, 0.84795, 1.0110, 1.3029, 1.9096");
+                    values ("0.069022, 0.075582, 0.092339, 0.13432, 0.23843, 0.49603, 1.1301", \
+                        "0.073863, 0.080434, 0.097203, 0.13920, 0.24331, 0.50093, 1.1349", \
+                        "0.087773, 0.094341, 0.11113, 0.15315, 0.25730, 0.51484, 1.1490", \
+                        "0.12517, 0.13175, 0.14856, 0.19062, 0.29493, 0.55278, 1.1869", \
+                        "0.21109, 0.21916, 0.23830, 0.28148, 0.38628, 0.64470, 1.2798", \
+                        "0.38015, 0.39191, 0.41968, 0.47908, 0.59549, 0.85662, 1.4938", \
+                        "0.71927, 0.73564, 0.77494, 0.86015, 1.0268, 1.3319, 1.9770");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065795, 0.078869, 0.11443, 0.20928, 0.46467, 1.1467, 2.9690", \
-                        "0.065758, 0.078947, 0.11427, 0.20954, 0.46469, 1.1468, 2.9690", \
-                        "0.065806, 0.079008, 0.11434, 0.20961, 0.46473, 1.1468, 2.9692", \
-                        "0.066000, 0.079011, 0.11441, 0.20962, 0.46471, 1.1467, 2.9692", \
-                        "0.067725, 0.080683, 0.11543, 0.20952, 0.46479, 1.1469, 2.9692", \
-                        "0.070554, 0.083403, 0.11800, 0.21226, 0.46569, 1.1470, 2.9692", \
-                        "0.073772, 0.086619, 0.12129, 0.21544, 0.46997, 1.1492, 2.9695");
+                    values ("0.094567, 0.10971, 0.15045, 0.25952, 0.55231, 1.3349, 3.4259", \
+                        "0.094588, 0.10957, 0.15038, 0.25957, 0.55227, 1.3350, 3.4256", \
+                        "0.094511, 0.10977, 0.15052, 0.25967, 0.55236, 1.3349, 3.4258", \
+                        "0.094522, 0.10976, 0.15046, 0.25951, 0.55228, 1.3351, 3.4259", \
+                        "0.095720, 0.11081, 0.15103, 0.25981, 0.55220, 1.3349, 3.4258", \
+                        "0.098186, 0.11332, 0.15376, 0.26171, 0.55278, 1.3351, 3.4259", \
+                        "0.10145, 0.11645, 0.15668, 0.26525, 0.55699, 1.3356, 3.4261");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039191, 0.045550, 0.062066, 0.10342, 0.20266, 0.43736, 1.0077", \
-                        "0.039133, 0.045530, 0.062051, 0.10342, 0.20266, 0.43737, 1.0077", \
-                        "0.039167, 0.045553, 0.062107, 0.10350, 0.20272, 0.43740, 1.0077", \
-                        "0.041835, 0.047630, 0.063448, 0.10423, 0.20308, 0.43757, 1.0078", \
-                        "0.061095, 0.066106, 0.078474, 0.11207, 0.20516, 0.43843, 1.0083", \
-                        "0.096459, 0.10383, 0.12036, 0.15583, 0.23084, 0.44323, 1.0102", \
-                        "0.14694, 0.15674, 0.17948, 0.22794, 0.32283, 0.50912, 1.0203");
+                    values ("0.047562, 0.054287, 0.071717, 0.11535, 0.22059, 0.47352, 1.0963", \
+                        "0.047521, 0.054256, 0.071681, 0.11531, 0.22057, 0.47354, 1.0963", \
+                        "0.047584, 0.054294, 0.071687, 0.11530, 0.22058, 0.47342, 1.0958", \
+                        "0.049941, 0.056125, 0.072889, 0.11593, 0.22092, 0.47374, 1.0963", \
+                        "0.068540, 0.073582, 0.086926, 0.12334, 0.22330, 0.47491, 1.0971", \
+                        "0.10506, 0.11217, 0.12899, 0.16648, 0.24807, 0.48085, 1.1001", \
+                        "0.15599, 0.16556, 0.18798, 0.23795, 0.33962, 0.54413, 1.1127");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028816, 0.032205, 0.041000, 0.063522, 0.12176, 0.27535, 0.68438", \
-                        "0.029197, 0.032562, 0.041320, 0.063830, 0.12211, 0.27575, 0.68481", \
-                        "0.030830, 0.034139, 0.042785, 0.065230, 0.12363, 0.27745, 0.68662", \
-                        "0.036063, 0.039306, 0.047815, 0.070079, 0.12852, 0.28262, 0.69201", \
-                        "0.048507, 0.051766, 0.060275, 0.082474, 0.14080, 0.29507, 0.70478", \
-                        "0.075176, 0.078550, 0.087305, 0.10993, 0.16885, 0.32371, 0.73402", \
-                        "0.13205, 0.13568, 0.14497, 0.16866, 0.22945, 0.38723, 0.80017");
+                    values ("0.032459, 0.035798, 0.044604, 0.067688, 0.12851, 0.29004, 0.72043", \
+                        "0.032747, 0.036087, 0.044876, 0.067938, 0.12874, 0.29024, 0.72063", \
+                        "0.034084, 0.037385, 0.046109, 0.069074, 0.12979, 0.29123, 0.72158", \
+                        "0.038720, 0.041957, 0.050536, 0.073233, 0.13363, 0.29480, 0.72499", \
+                        "0.050283, 0.053519, 0.062057, 0.084512, 0.14429, 0.30462, 0.73413", \
+                        "0.075518, 0.078841, 0.087558, 0.11029, 0.17006, 0.32929, 0.75697", \
+                        "0.12974, 0.13327, 0.14244, 0.16605, 0.22724, 0.38754, 0.81324");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016264, 0.014705, 0.010516, -0.00076129, -0.030955, -0.11167, -0.32723", \
-                        "0.016386, 0.014829, 0.010636, -0.00062194, -0.030810, -0.11151, -0.32707", \
-                        "0.016914, 0.015361, 0.011187, -0.000037722, -0.030201, -0.11089, -0.32644", \
-                        "0.018787, 0.017207, 0.012997, 0.0017419, -0.028418, -0.10910, -0.32465", \
-                        "0.024115, 0.022469, 0.018104, 0.0066277, -0.023699, -0.10450, -0.32011", \
-                        "0.036613, 0.034992, 0.030649, 0.019037, -0.011803, -0.093191, -0.30918", \
-                        "0.064443, 0.062906, 0.058746, 0.047371, 0.016595, -0.065659, -0.28299");
+                    values ("0.015106, 0.013542, 0.0093414, -0.0019347, -0.032134, -0.11285, -0.32841", \
+                        "0.015227, 0.013662, 0.0094650, -0.0018037, -0.031994, -0.11271, -0.32827", \
+                        "0.015726, 0.014161, 0.0099650, -0.0012948, -0.031475, -0.11218, -0.32774", \
+                        "0.017504, 0.015907, 0.011658, 0.00034391, -0.029874, -0.11060, -0.32617", \
+                        "0.022566, 0.020909, 0.016510, 0.0049538, -0.025531, -0.10645, -0.32213", \
+                        "0.034540, 0.032900, 0.028499, 0.016730, -0.014396, -0.096047, -0.31224", \
+                        "0.061016, 0.059454, 0.055245, 0.043739, 0.012574, -0.070340, -0.28831");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.077086, 0.087557, 0.11479, 0.18513, 0.36839, 0.85320, 2.1453", \
-                        "0.081338, 0.091699, 0.11878, 0.18905, 0.37248, 0.85751, 2.1497", \
-                        "0.091662, 0.10181, 0.12855, 0.19867, 0.38246, 0.86795, 2.1605", \
-                        "0.11217, 0.12215, 0.14848, 0.21813, 0.40185, 0.88790, 2.1810", \
-                        "0.14781, 0.15808, 0.18499, 0.25524, 0.43937, 0.92610, 2.2199", \
-                        "0.21115, 0.22223, 0.25070, 0.32401, 0.51326, 1.0044, 2.3009", \
-                        "0.32903, 0.34157, 0.37328, 0.45283, 0.65334, 1.1630, 2.4748");
+                    values ("0.095626, 0.10705, 0.13699, 0.21505, 0.42009, 0.96417, 2.4151", \
+                        "0.099598, 0.11098, 0.14087, 0.21901, 0.42420, 0.96846, 2.4195", \
+                        "0.10926, 0.12050, 0.15025, 0.22841, 0.43399, 0.97860, 2.4299", \
+                        "0.12824, 0.13932, 0.16879, 0.24671, 0.45247, 0.99762, 2.4493", \
+                        "0.16122, 0.17262, 0.20256, 0.28103, 0.48731, 1.0332, 2.4856", \
+                        "0.21941, 0.23139, 0.26275, 0.34418, 0.55543, 1.1055, 2.5605", \
+                        "0.32610, 0.33946, 0.37386, 0.46129, 0.68351, 1.2517, 2.7206");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060523, 0.067001, 0.083178, 0.12294, 0.22108, 0.46384, 1.0615", \
-                        "0.065517, 0.072013, 0.088226, 0.12803, 0.22617, 0.46903, 1.0665", \
-                        "0.079797, 0.086330, 0.10263, 0.14259, 0.24090, 0.48377, 1.0815", \
-                        "0.11740, 0.12402, 0.14050, 0.18075, 0.27947, 0.52269, 1.1207", \
-                        "0.20167, 0.21019, 0.22982, 0.27197, 0.37140, 0.61556, 1.2146", \
-                        "0.36832, 0.38053, 0.40897, 0.46830, 0.58086, 0.82706, 1.4282", \
-                        "0.70670, 0.72354, 0.76331, 0.84795, 1.0110, 1.3029, 1.9096");
+                    values ("0.069022, 0.075582, 0.092339, 0.13432, 0.23843, 0.49603, 1.1301", \
+                        "0.073863, 0.080434, 0.097203, 0.13920, 0.24331, 0.50093, 1.1349", \
+                        "0.087773, 0.094341, 0.11113, 0.15315, 0.25730, 0.51484, 1.1490", \
+                        "0.12517, 0.13175, 0.14856, 0.19062, 0.29493, 0.55278, 1.1869", \
+                        "0.21109, 0.21916, 0.23830, 0.28148, 0.38628, 0.64470, 1.2798", \
+                        "0.38015, 0.39191, 0.41968, 0.47908, 0.59516, 0.85581, 1.4928", \
+                        "0.71927, 0.73564, 0.77494, 0.86015, 1.0268, 1.3303, 1.9737");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056849, 0.069961, 0.10460, 0.19734, 0.44470, 1.1059, 2.8716", \
-                        "0.056964, 0.069902, 0.10451, 0.19736, 0.44473, 1.1058, 2.8714", \
-                        "0.056940, 0.069956, 0.10455, 0.19725, 0.44475, 1.1058, 2.8714", \
-                        "0.057397, 0.070257, 0.10449, 0.19726, 0.44480, 1.1058, 2.8714", \
-                        "0.059715, 0.072304, 0.10630, 0.19805, 0.44484, 1.1059, 2.8714", \
-                        "0.063178, 0.075614, 0.10892, 0.20112, 0.44731, 1.1059, 2.8716", \
-                        "0.068149, 0.080465, 0.11369, 0.20527, 0.45295, 1.1120, 2.8715");
+                    values ("0.081062, 0.095658, 0.13468, 0.23864, 0.51716, 1.2612, 3.2477", \
+                        "0.081071, 0.095451, 0.13467, 0.23888, 0.51727, 1.2612, 3.2477", \
+                        "0.081010, 0.095630, 0.13455, 0.23882, 0.51723, 1.2612, 3.2478", \
+                        "0.081388, 0.095880, 0.13466, 0.23885, 0.51721, 1.2612, 3.2477", \
+                        "0.083371, 0.097674, 0.13623, 0.23950, 0.51717, 1.2611, 3.2479", \
+                        "0.086186, 0.10041, 0.13859, 0.24280, 0.51970, 1.2612, 3.2480", \
+                        "0.091210, 0.10514, 0.14370, 0.24757, 0.52521, 1.2670, 3.2479");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039191, 0.045550, 0.062066, 0.10342, 0.20266, 0.43736, 1.0077", \
-                        "0.039133, 0.045530, 0.062051, 0.10342, 0.20263, 0.43737, 1.0077", \
-                        "0.039167, 0.045553, 0.062107, 0.10350, 0.20272, 0.43740, 1.0077", \
-                        "0.041835, 0.047630, 0.063448, 0.10423, 0.20308, 0.43757, 1.0078", \
-                        "0.061038, 0.065969, 0.078410, 0.11205, 0.20516, 0.43843, 1.0083", \
-                        "0.096459, 0.10329, 0.11991, 0.15565, 0.23055, 0.44321, 1.0102", \
-                        "0.14632, 0.15612, 0.17882, 0.22690, 0.32229, 0.50844, 1.0202");
+                    values ("0.047562, 0.054287, 0.071717, 0.11535, 0.22059, 0.47352, 1.0963", \
+                        "0.047521, 0.054256, 0.071681, 0.11531, 0.22057, 0.47354, 1.0963", \
+                        "0.047584, 0.054294, 0.071687, 0.11530, 0.22058, 0.47342, 1.0957", \
+                        "0.049941, 0.056125, 0.072889, 0.11593, 0.22092, 0.47374, 1.0963", \
+                        "0.068540, 0.073582, 0.086926, 0.12334, 0.22330, 0.47491, 1.0971", \
+                        "0.10506, 0.11217, 0.12899, 0.16648, 0.24807, 0.48085, 1.1001", \
+                        "0.15521, 0.16470, 0.18753, 0.23751, 0.33962, 0.54413, 1.1127");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10511, 0.11721, 0.14853, 0.22892, 0.43757, 0.98877, 2.4574", \
-                        "0.10935, 0.12140, 0.15262, 0.23296, 0.44173, 0.99307, 2.4618", \
-                        "0.12084, 0.13271, 0.16361, 0.24374, 0.45282, 1.0047, 2.4737", \
-                        "0.14939, 0.16105, 0.19150, 0.27104, 0.48012, 1.0327, 2.5024", \
-                        "0.20969, 0.22154, 0.25226, 0.33164, 0.54032, 1.0932, 2.5638", \
-                        "0.33065, 0.34335, 0.37571, 0.45825, 0.67066, 1.2260, 2.6984", \
-                        "0.57925, 0.59340, 0.62907, 0.71811, 0.94278, 1.5150, 2.9989");
+                    values ("0.13854, 0.15258, 0.18942, 0.28563, 0.53873, 1.2109, 3.0040", \
+                        "0.14275, 0.15678, 0.19356, 0.28969, 0.54273, 1.2149, 3.0079", \
+                        "0.15436, 0.16827, 0.20482, 0.30062, 0.55334, 1.2253, 3.0181", \
+                        "0.18474, 0.19844, 0.23448, 0.32931, 0.58087, 1.2518, 3.0441", \
+                        "0.25247, 0.26620, 0.30212, 0.39612, 0.64551, 1.3135, 3.1034", \
+                        "0.39267, 0.40712, 0.44463, 0.54119, 0.79177, 1.4565, 3.2401", \
+                        "0.68623, 0.70210, 0.74272, 0.84559, 1.1077, 1.7823, 3.5616");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057142, 0.063494, 0.079522, 0.11927, 0.21754, 0.46045, 1.0583", \
-                        "0.062434, 0.068807, 0.084876, 0.12466, 0.22291, 0.46589, 1.0637", \
-                        "0.077374, 0.083807, 0.099966, 0.13988, 0.23828, 0.48127, 1.0791", \
-                        "0.11570, 0.12220, 0.13850, 0.17867, 0.27740, 0.52072, 1.1188", \
-                        "0.19997, 0.20851, 0.22814, 0.27018, 0.36955, 0.61374, 1.2128", \
-                        "0.36643, 0.37867, 0.40705, 0.46639, 0.57899, 0.82514, 1.4262", \
-                        "0.70447, 0.72128, 0.76090, 0.84553, 1.0085, 1.3007, 1.9073");
+                    values ("0.065132, 0.071574, 0.088107, 0.12976, 0.23351, 0.49080, 1.1243", \
+                        "0.070479, 0.076924, 0.093474, 0.13511, 0.23887, 0.49614, 1.1298", \
+                        "0.085552, 0.092035, 0.10864, 0.15036, 0.25413, 0.51146, 1.1451", \
+                        "0.12407, 0.13063, 0.14738, 0.18932, 0.29339, 0.55097, 1.1850", \
+                        "0.21033, 0.21852, 0.23769, 0.28103, 0.38593, 0.64428, 1.2792", \
+                        "0.37919, 0.39099, 0.41895, 0.47883, 0.59549, 0.85662, 1.4938", \
+                        "0.71656, 0.73318, 0.77257, 0.85856, 1.0268, 1.3319, 1.9770");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065795, 0.078869, 0.11443, 0.20928, 0.46467, 1.1467, 2.9690", \
-                        "0.065758, 0.078947, 0.11427, 0.20954, 0.46469, 1.1468, 2.9690", \
-                        "0.065806, 0.079008, 0.11434, 0.20961, 0.46473, 1.1468, 2.9692", \
-                        "0.066000, 0.079011, 0.11441, 0.20962, 0.46471, 1.1467, 2.9692", \
-                        "0.067725, 0.080683, 0.11543, 0.20952, 0.46479, 1.1469, 2.9692", \
-                        "0.070554, 0.083403, 0.11800, 0.21226, 0.46569, 1.1470, 2.9692", \
-                        "0.073772, 0.086619, 0.12129, 0.21544, 0.46997, 1.1492, 2.9695");
+                    values ("0.094567, 0.10971, 0.15045, 0.25952, 0.55231, 1.3349, 3.4259", \
+                        "0.094588, 0.10957, 0.15038, 0.25957, 0.55227, 1.3350, 3.4256", \
+                        "0.094511, 0.10977, 0.15052, 0.25967, 0.55236, 1.3349, 3.4258", \
+                        "0.094522, 0.10976, 0.15046, 0.25951, 0.55228, 1.3351, 3.4259", \
+                        "0.095720, 0.11081, 0.15103, 0.25981, 0.55220, 1.3349, 3.4258", \
+                        "0.098186, 0.11332, 0.15376, 0.26171, 0.55278, 1.3351, 3.4259", \
+                        "0.10145, 0.11645, 0.15668, 0.26525, 0.55699, 1.3356, 3.4261");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037685, 0.044279, 0.061223, 0.10314, 0.20266, 0.43735, 1.0076", \
-                        "0.037712, 0.044302, 0.061241, 0.10316, 0.20266, 0.43736, 1.0077", \
-                        "0.038012, 0.044515, 0.061393, 0.10323, 0.20269, 0.43740, 1.0077", \
-                        "0.041416, 0.047164, 0.062897, 0.10395, 0.20305, 0.43753, 1.0078", \
-                        "0.061095, 0.066106, 0.078474, 0.11207, 0.20509, 0.43841, 1.0083", \
-                        "0.096408, 0.10383, 0.12036, 0.15583, 0.23084, 0.44323, 1.0101", \
-                        "0.14694, 0.15674, 0.17948, 0.22794, 0.32283, 0.50912, 1.0203");
+                    values ("0.046816, 0.053602, 0.071094, 0.11480, 0.22016, 0.47323, 1.0960", \
+                        "0.046822, 0.053592, 0.071086, 0.11477, 0.22015, 0.47321, 1.0960", \
+                        "0.047006, 0.053757, 0.071211, 0.11485, 0.22017, 0.47325, 1.0958", \
+                        "0.049683, 0.055848, 0.072577, 0.11563, 0.22063, 0.47350, 1.0963", \
+                        "0.068224, 0.073340, 0.086516, 0.12287, 0.22303, 0.47468, 1.0971", \
+                        "0.10494, 0.11217, 0.12860, 0.16568, 0.24735, 0.48034, 1.0998", \
+                        "0.15599, 0.16556, 0.18798, 0.23795, 0.33862, 0.54262, 1.1119");
                 }
             }
         }

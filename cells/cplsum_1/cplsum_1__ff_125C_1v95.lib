@@ -57,7 +57,7 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
             when : "!CIN&!H";
         }
         leakage_power () {
-            value : 4.4572;
+            value : 4.4573;
             when : "!CIN&H";
         }
         leakage_power () {
@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0091224;
-            rise_capacitance : 0.0055287;
-            fall_capacitance : 0.012716;
+            capacitance : 0.0095507;
+            rise_capacitance : 0.0058935;
+            fall_capacitance : 0.013208;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010792;
-            rise_capacitance : 0.0010793;
-            fall_capacitance : 0.0010791;
+            capacitance : 0.0011983;
+            rise_capacitance : 0.0011981;
+            fall_capacitance : 0.0011985;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0010286;
-            rise_capacitance : 0.0010285;
-            fall_capacitance : 0.0010287;
+            capacitance : 0.0011708;
+            rise_capacitance : 0.0011707;
+            fall_capacitance : 0.0011708;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.087712;
+            max_capacitance : 0.073259;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13564, 0.14844, 0.18173, 0.26734, 0.48746, 1.0652, 2.6024", \
-                        "0.13894, 0.15171, 0.18495, 0.27055, 0.49077, 1.0686, 2.6057", \
-                        "0.14677, 0.15947, 0.19247, 0.27778, 0.49821, 1.0764, 2.6138", \
-                        "0.16679, 0.17918, 0.21152, 0.29584, 0.51626, 1.0954, 2.6334", \
-                        "0.21529, 0.22777, 0.26012, 0.34343, 0.56261, 1.1422, 2.6811", \
-                        "0.36716, 0.38225, 0.41913, 0.50281, 0.68723, 1.2510, 2.7912", \
-                        "0.70636, 0.72618, 0.77447, 0.88486, 1.1189, 1.6125, 3.0410");
+                    values ("0.16929, 0.18350, 0.22061, 0.31747, 0.57513, 1.2687, 3.1293", \
+                        "0.17257, 0.18680, 0.22396, 0.32097, 0.57872, 1.2722, 3.1327", \
+                        "0.17928, 0.19348, 0.23066, 0.32786, 0.58585, 1.2792, 3.1395", \
+                        "0.19556, 0.20965, 0.24670, 0.34401, 0.60226, 1.2952, 3.1549", \
+                        "0.24002, 0.25419, 0.29124, 0.38812, 0.64535, 1.3360, 3.1928", \
+                        "0.39795, 0.41318, 0.45081, 0.53746, 0.74849, 1.4361, 3.2854", \
+                        "0.75006, 0.77001, 0.81911, 0.93308, 1.1780, 1.7181, 3.5109");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10746, 0.11432, 0.13131, 0.17232, 0.27135, 0.50902, 1.0739", \
-                        "0.11062, 0.11749, 0.13450, 0.17554, 0.27458, 0.51220, 1.0771", \
-                        "0.11995, 0.12684, 0.14384, 0.18494, 0.28401, 0.52165, 1.0865", \
-                        "0.14384, 0.15067, 0.16768, 0.20885, 0.30807, 0.54575, 1.1106", \
-                        "0.18878, 0.19560, 0.21258, 0.25413, 0.35378, 0.59181, 1.1572", \
-                        "0.27378, 0.28073, 0.29785, 0.33901, 0.43866, 0.67916, 1.2466", \
-                        "0.44481, 0.45252, 0.47067, 0.51234, 0.61097, 0.84988, 1.4222");
+                    values ("0.11249, 0.11906, 0.13586, 0.17798, 0.28137, 0.53061, 1.1250", \
+                        "0.11625, 0.12283, 0.13963, 0.18180, 0.28521, 0.53437, 1.1287", \
+                        "0.12629, 0.13290, 0.14976, 0.19193, 0.29531, 0.54451, 1.1388", \
+                        "0.15077, 0.15743, 0.17435, 0.21657, 0.31993, 0.56890, 1.1632", \
+                        "0.19720, 0.20390, 0.22086, 0.26320, 0.36653, 0.61546, 1.2098", \
+                        "0.28390, 0.29078, 0.30802, 0.35035, 0.45344, 0.70203, 1.2960", \
+                        "0.45619, 0.46368, 0.48195, 0.52485, 0.62795, 0.87606, 1.4694");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071971, 0.085481, 0.12144, 0.21790, 0.47758, 1.1723, 3.0278", \
-                        "0.072034, 0.085476, 0.12128, 0.21801, 0.47774, 1.1723, 3.0278", \
-                        "0.072029, 0.085478, 0.12135, 0.21797, 0.47763, 1.1722, 3.0280", \
-                        "0.072138, 0.085472, 0.12139, 0.21824, 0.47781, 1.1722, 3.0279", \
-                        "0.074413, 0.087559, 0.12299, 0.21848, 0.47780, 1.1723, 3.0280", \
-                        "0.092608, 0.10746, 0.14373, 0.22666, 0.47929, 1.1724, 3.0280", \
-                        "0.11451, 0.13251, 0.17795, 0.28465, 0.51351, 1.1762, 3.0283");
+                    values ("0.10115, 0.11651, 0.15831, 0.26969, 0.56822, 1.3670, 3.5008", \
+                        "0.10115, 0.11672, 0.15820, 0.26964, 0.56815, 1.3670, 3.5010", \
+                        "0.10116, 0.11648, 0.15798, 0.26963, 0.56829, 1.3669, 3.5010", \
+                        "0.10120, 0.11662, 0.15827, 0.26975, 0.56828, 1.3671, 3.5010", \
+                        "0.10259, 0.11803, 0.15924, 0.26972, 0.56827, 1.3670, 3.5009", \
+                        "0.11740, 0.13261, 0.17001, 0.27318, 0.56895, 1.3670, 3.5010", \
+                        "0.14460, 0.16299, 0.21048, 0.32301, 0.57677, 1.3690, 3.5010");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042668, 0.048947, 0.065280, 0.10598, 0.20303, 0.43344, 1.0010", \
-                        "0.042663, 0.048944, 0.065249, 0.10608, 0.20311, 0.43345, 1.0010", \
-                        "0.043174, 0.049671, 0.065797, 0.10633, 0.20325, 0.43355, 1.0010", \
-                        "0.049416, 0.055638, 0.071407, 0.10897, 0.20328, 0.43360, 1.0010", \
-                        "0.066924, 0.073219, 0.088308, 0.12358, 0.21002, 0.43402, 1.0013", \
-                        "0.10192, 0.10986, 0.12845, 0.16644, 0.24460, 0.44939, 1.0030", \
-                        "0.16438, 0.17599, 0.20261, 0.25615, 0.34966, 0.52914, 1.0340");
+                    values ("0.052363, 0.058941, 0.075893, 0.11838, 0.22097, 0.46958, 1.0900", \
+                        "0.052302, 0.058891, 0.075850, 0.11836, 0.22099, 0.46958, 1.0898", \
+                        "0.052302, 0.058855, 0.075842, 0.11834, 0.22098, 0.46953, 1.0899", \
+                        "0.056995, 0.063041, 0.078686, 0.11966, 0.22105, 0.46974, 1.0899", \
+                        "0.075208, 0.080888, 0.094847, 0.13187, 0.22879, 0.47322, 1.0916", \
+                        "0.11489, 0.12195, 0.13824, 0.17399, 0.25931, 0.48861, 1.0987", \
+                        "0.18579, 0.19626, 0.22065, 0.27023, 0.36305, 0.56236, 1.1289");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034753, 0.038116, 0.046912, 0.070245, 0.13429, 0.30213, 0.74842", \
-                        "0.035182, 0.038469, 0.047163, 0.070130, 0.13415, 0.30204, 0.74833", \
-                        "0.037382, 0.040595, 0.049108, 0.071461, 0.13462, 0.30263, 0.74899", \
-                        "0.044480, 0.047607, 0.055900, 0.077908, 0.13779, 0.30613, 0.75273", \
-                        "0.062056, 0.065420, 0.074057, 0.096163, 0.15423, 0.31729, 0.76423", \
-                        "0.10231, 0.10612, 0.11583, 0.13992, 0.19929, 0.35342, 0.79303", \
-                        "0.19273, 0.19728, 0.20872, 0.23637, 0.30204, 0.46031, 0.87033");
+                    values ("0.041670, 0.045072, 0.053936, 0.076687, 0.13698, 0.31195, 0.78128", \
+                        "0.041777, 0.045150, 0.053962, 0.076692, 0.13700, 0.31195, 0.78125", \
+                        "0.043279, 0.046576, 0.055251, 0.077872, 0.13751, 0.31243, 0.78168", \
+                        "0.049179, 0.052373, 0.060835, 0.083166, 0.14207, 0.31505, 0.78410", \
+                        "0.065448, 0.068715, 0.077232, 0.099378, 0.15784, 0.32397, 0.79225", \
+                        "0.10337, 0.10702, 0.11641, 0.13991, 0.19885, 0.35340, 0.81435", \
+                        "0.18877, 0.19307, 0.20395, 0.23061, 0.29465, 0.45136, 0.87018");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029555, 0.028009, 0.023834, 0.012569, -0.017610, -0.098231, -0.31357", \
-                        "0.029281, 0.027740, 0.023573, 0.012313, -0.017860, -0.098475, -0.31385", \
-                        "0.029162, 0.027621, 0.023472, 0.012211, -0.017939, -0.098544, -0.31390", \
-                        "0.029740, 0.028183, 0.024040, 0.012832, -0.017306, -0.097925, -0.31330", \
-                        "0.032439, 0.030848, 0.026642, 0.015419, -0.014694, -0.095310, -0.31066", \
-                        "0.040104, 0.038463, 0.034155, 0.022817, -0.0073225, -0.087905, -0.30328", \
-                        "0.084088, 0.080057, 0.070522, 0.049888, 0.011670, -0.069018, -0.28443");
+                    values ("0.028038, 0.026385, 0.022015, 0.010515, -0.019850, -0.10059, -0.31605", \
+                        "0.027953, 0.026304, 0.021941, 0.010443, -0.019923, -0.10067, -0.31612", \
+                        "0.028061, 0.026420, 0.022067, 0.010576, -0.019798, -0.10055, -0.31601", \
+                        "0.028805, 0.027170, 0.022848, 0.011370, -0.019018, -0.099801, -0.31528", \
+                        "0.031421, 0.029779, 0.025429, 0.013931, -0.016510, -0.097340, -0.31285", \
+                        "0.038555, 0.036887, 0.032478, 0.020888, -0.0096833, -0.090703, -0.30637", \
+                        "0.074361, 0.070746, 0.062039, 0.042804, 0.0073097, -0.074088, -0.29012");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13564, 0.14844, 0.18173, 0.26734, 0.48746, 1.0652, 2.6024", \
-                        "0.13894, 0.15171, 0.18495, 0.27055, 0.49077, 1.0686, 2.6057", \
-                        "0.14677, 0.15947, 0.19247, 0.27778, 0.49821, 1.0764, 2.6138", \
-                        "0.16679, 0.17918, 0.21152, 0.29584, 0.51626, 1.0954, 2.6334", \
-                        "0.21529, 0.22777, 0.26012, 0.34343, 0.56261, 1.1422, 2.6811", \
-                        "0.31579, 0.32913, 0.36311, 0.44919, 0.67046, 1.2510, 2.7912", \
-                        "0.51771, 0.53262, 0.57006, 0.66300, 0.89667, 1.4921, 3.0410");
+                    values ("0.16929, 0.18350, 0.22061, 0.31747, 0.57513, 1.2687, 3.1293", \
+                        "0.17257, 0.18680, 0.22396, 0.32097, 0.57872, 1.2722, 3.1327", \
+                        "0.17928, 0.19348, 0.23066, 0.32786, 0.58585, 1.2792, 3.1395", \
+                        "0.19556, 0.20965, 0.24670, 0.34401, 0.60226, 1.2952, 3.1549", \
+                        "0.24002, 0.25419, 0.29124, 0.38812, 0.64535, 1.3360, 3.1928", \
+                        "0.33650, 0.35156, 0.39035, 0.48985, 0.74849, 1.4361, 3.2854", \
+                        "0.53060, 0.54733, 0.58993, 0.69724, 0.96906, 1.6674, 3.5109");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10746, 0.11432, 0.13131, 0.17232, 0.27135, 0.50902, 1.0739", \
-                        "0.11062, 0.11749, 0.13450, 0.17554, 0.27458, 0.51220, 1.0771", \
-                        "0.11995, 0.12684, 0.14384, 0.18494, 0.28401, 0.52165, 1.0865", \
-                        "0.14384, 0.15067, 0.16768, 0.20885, 0.30807, 0.54575, 1.1106", \
-                        "0.18878, 0.19560, 0.21258, 0.25413, 0.35378, 0.59181, 1.1572", \
-                        "0.27378, 0.28073, 0.29785, 0.33901, 0.43866, 0.67916, 1.2466", \
-                        "0.44481, 0.45252, 0.47067, 0.51234, 0.61097, 0.84988, 1.4222");
+                    values ("0.11249, 0.11906, 0.13586, 0.17798, 0.28137, 0.53061, 1.1250", \
+                        "0.11625, 0.12283, 0.13963, 0.18180, 0.28521, 0.53437, 1.1287", \
+                        "0.12629, 0.13290, 0.14976, 0.19193, 0.29531, 0.54451, 1.1388", \
+                        "0.15077, 0.15743, 0.17435, 0.21657, 0.31993, 0.56890, 1.1632", \
+                        "0.19720, 0.20390, 0.22086, 0.26320, 0.36653, 0.61546, 1.2098", \
+                        "0.28390, 0.29078, 0.30802, 0.35035, 0.45344, 0.70203, 1.2960", \
+                        "0.45619, 0.46368, 0.48195, 0.52485, 0.62795, 0.87606, 1.4694");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071971, 0.085481, 0.12144, 0.21790, 0.47758, 1.1723, 3.0278", \
-                        "0.072034, 0.085476, 0.12128, 0.21801, 0.47774, 1.1723, 3.0278", \
-                        "0.072029, 0.085478, 0.12135, 0.21797, 0.47763, 1.1722, 3.0280", \
-                        "0.072138, 0.085472, 0.12139, 0.21824, 0.47781, 1.1722, 3.0279", \
-                        "0.074413, 0.087559, 0.12299, 0.21848, 0.47780, 1.1723, 3.0280", \
-                        "0.079307, 0.092305, 0.12760, 0.22253, 0.47929, 1.1724, 3.0280", \
-                        "0.084787, 0.098642, 0.13426, 0.22987, 0.48763, 1.1762, 3.0283");
+                    values ("0.10115, 0.11651, 0.15831, 0.26969, 0.56822, 1.3670, 3.5008", \
+                        "0.10115, 0.11672, 0.15820, 0.26964, 0.56815, 1.3670, 3.5010", \
+                        "0.10116, 0.11648, 0.15798, 0.26963, 0.56829, 1.3669, 3.5010", \
+                        "0.10120, 0.11662, 0.15827, 0.26975, 0.56828, 1.3671, 3.5010", \
+                        "0.10259, 0.11803, 0.15924, 0.26972, 0.56827, 1.3670, 3.5009", \
+                        "0.10720, 0.12243, 0.16325, 0.27318, 0.56895, 1.3670, 3.5010", \
+                        "0.11326, 0.12908, 0.17059, 0.28165, 0.57677, 1.3690, 3.5010");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042668, 0.048947, 0.065280, 0.10598, 0.20292, 0.43325, 1.0007", \
-                        "0.042663, 0.048944, 0.065249, 0.10598, 0.20293, 0.43335, 1.0010", \
-                        "0.042737, 0.048969, 0.065295, 0.10598, 0.20292, 0.43332, 1.0010", \
-                        "0.043250, 0.049404, 0.065533, 0.10608, 0.20297, 0.43333, 1.0008", \
-                        "0.046617, 0.052312, 0.067703, 0.10744, 0.20374, 0.43369, 1.0011", \
-                        "0.052822, 0.057959, 0.071848, 0.10931, 0.20487, 0.43643, 1.0030", \
-                        "0.065848, 0.070665, 0.082861, 0.11615, 0.20661, 0.43618, 1.0084");
+                    values ("0.052363, 0.058941, 0.075893, 0.11838, 0.22097, 0.46958, 1.0900", \
+                        "0.052302, 0.058891, 0.075850, 0.11836, 0.22099, 0.46958, 1.0898", \
+                        "0.052302, 0.058855, 0.075842, 0.11834, 0.22098, 0.46953, 1.0899", \
+                        "0.052547, 0.059087, 0.075969, 0.11841, 0.22098, 0.46974, 1.0899", \
+                        "0.054530, 0.060678, 0.077052, 0.11905, 0.22144, 0.47002, 1.0900", \
+                        "0.059249, 0.065079, 0.080415, 0.12072, 0.22194, 0.47007, 1.0901", \
+                        "0.069727, 0.075020, 0.088838, 0.12612, 0.22456, 0.47150, 1.0904");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075581, 0.085983, 0.11339, 0.18460, 0.36939, 0.85646, 2.1532", \
-                        "0.081035, 0.091315, 0.11849, 0.18943, 0.37423, 0.86152, 2.1583", \
-                        "0.094841, 0.10488, 0.13157, 0.20189, 0.38663, 0.87426, 2.1715", \
-                        "0.12921, 0.13896, 0.16490, 0.23410, 0.41810, 0.90595, 2.2036", \
-                        "0.20761, 0.21911, 0.24665, 0.31487, 0.49710, 0.98394, 2.2818", \
-                        "0.36716, 0.38225, 0.41913, 0.50281, 0.68723, 1.1712, 2.4670", \
-                        "0.70636, 0.72618, 0.77447, 0.88486, 1.1189, 1.6125, 2.9026");
+                    values ("0.10331, 0.11500, 0.14555, 0.22466, 0.43026, 0.97307, 2.4187", \
+                        "0.10784, 0.11943, 0.14982, 0.22888, 0.43467, 0.97776, 2.4236", \
+                        "0.11984, 0.13124, 0.16126, 0.23994, 0.44593, 0.98955, 2.4358", \
+                        "0.15175, 0.16281, 0.19212, 0.26984, 0.47543, 1.0194, 2.4663", \
+                        "0.23150, 0.24287, 0.27178, 0.34807, 0.55165, 1.0947, 2.5416", \
+                        "0.39795, 0.41318, 0.45081, 0.53746, 0.73974, 1.2784, 2.7220", \
+                        "0.75006, 0.77001, 0.81911, 0.93308, 1.1780, 1.7181, 3.1518");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054425, 0.061296, 0.078375, 0.11981, 0.21944, 0.45757, 1.0229", \
-                        "0.050956, 0.057926, 0.075125, 0.11669, 0.21643, 0.45467, 1.0200", \
-                        "0.047839, 0.054775, 0.072032, 0.11370, 0.21362, 0.45198, 1.0175", \
-                        "0.042836, 0.050726, 0.069380, 0.11188, 0.21168, 0.45011, 1.0158", \
-                        "0.028205, 0.037800, 0.060444, 0.10848, 0.21231, 0.45088, 1.0167", \
-                        "-0.019524, -0.0067823, 0.023481, 0.087251, 0.21020, 0.46053, 1.0285", \
-                        "-0.15435, -0.13653, -0.095123, -0.0054710, 0.16591, 0.47154, 1.0666");
+                    values ("0.068697, 0.075463, 0.092626, 0.13513, 0.23852, 0.48712, 1.0807", \
+                        "0.066406, 0.073148, 0.090265, 0.13273, 0.23611, 0.48472, 1.0783", \
+                        "0.063907, 0.070639, 0.087803, 0.13036, 0.23391, 0.48281, 1.0765", \
+                        "0.060063, 0.067301, 0.085424, 0.12903, 0.23332, 0.48294, 1.0774", \
+                        "0.048940, 0.057707, 0.078604, 0.12623, 0.23497, 0.48716, 1.0838", \
+                        "0.0072090, 0.019467, 0.048052, 0.10994, 0.23459, 0.49810, 1.1016", \
+                        "-0.12079, -0.10344, -0.062132, 0.026353, 0.19898, 0.51272, 1.1410");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058198, 0.071355, 0.10630, 0.19932, 0.44684, 1.1082, 2.8751", \
-                        "0.058316, 0.071363, 0.10634, 0.19933, 0.44682, 1.1083, 2.8749", \
-                        "0.058475, 0.071483, 0.10641, 0.19930, 0.44687, 1.1082, 2.8751", \
-                        "0.059397, 0.071971, 0.10639, 0.19908, 0.44684, 1.1084, 2.8751", \
-                        "0.073487, 0.084412, 0.11455, 0.20057, 0.44702, 1.1083, 2.8751", \
-                        "0.092608, 0.10746, 0.14373, 0.22666, 0.45230, 1.1085, 2.8750", \
-                        "0.11451, 0.13251, 0.17795, 0.28465, 0.51351, 1.1182, 2.8752");
+                    values ("0.083327, 0.097794, 0.13638, 0.24067, 0.51904, 1.2628, 3.2490", \
+                        "0.083314, 0.097748, 0.13648, 0.24068, 0.51905, 1.2628, 3.2490", \
+                        "0.083317, 0.097744, 0.13652, 0.24068, 0.51904, 1.2627, 3.2491", \
+                        "0.083415, 0.097790, 0.13671, 0.24066, 0.51896, 1.2628, 3.2490", \
+                        "0.092549, 0.10561, 0.14103, 0.24062, 0.51911, 1.2628, 3.2491", \
+                        "0.11740, 0.13261, 0.17001, 0.26148, 0.52145, 1.2627, 3.2489", \
+                        "0.14460, 0.16299, 0.21048, 0.32301, 0.57517, 1.2673, 3.2491");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041840, 0.048205, 0.064796, 0.10590, 0.20303, 0.43344, 1.0010", \
-                        "0.042365, 0.048693, 0.065135, 0.10608, 0.20311, 0.43345, 1.0010", \
-                        "0.043174, 0.049671, 0.065797, 0.10633, 0.20325, 0.43355, 1.0009", \
-                        "0.049416, 0.055638, 0.071407, 0.10897, 0.20328, 0.43360, 1.0010", \
-                        "0.066924, 0.073219, 0.088308, 0.12358, 0.21002, 0.43402, 1.0013", \
-                        "0.10192, 0.10986, 0.12845, 0.16644, 0.24460, 0.44939, 1.0028", \
-                        "0.16438, 0.17599, 0.20261, 0.25615, 0.34966, 0.52914, 1.0340");
+                    values ("0.048777, 0.055582, 0.073002, 0.11616, 0.21947, 0.46880, 1.0895", \
+                        "0.048855, 0.055623, 0.073024, 0.11617, 0.21947, 0.46874, 1.0892", \
+                        "0.050074, 0.056457, 0.073555, 0.11650, 0.21966, 0.46862, 1.0894", \
+                        "0.056995, 0.063041, 0.078686, 0.11966, 0.22105, 0.46960, 1.0896", \
+                        "0.075208, 0.080888, 0.094847, 0.13187, 0.22879, 0.47322, 1.0916", \
+                        "0.11489, 0.12195, 0.13824, 0.17399, 0.25931, 0.48861, 1.0987", \
+                        "0.18579, 0.19626, 0.22065, 0.27023, 0.36305, 0.56236, 1.1289");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11816, 0.13081, 0.16353, 0.24769, 0.46621, 1.0432, 2.5801", \
-                        "0.12227, 0.13485, 0.16753, 0.25168, 0.47026, 1.0473, 2.5843", \
-                        "0.13376, 0.14625, 0.17868, 0.26262, 0.48140, 1.0588, 2.5961", \
-                        "0.16482, 0.17705, 0.20889, 0.29197, 0.51042, 1.0883, 2.6261", \
-                        "0.23557, 0.24787, 0.27958, 0.36171, 0.57872, 1.1561, 2.6941", \
-                        "0.38088, 0.39412, 0.42778, 0.51304, 0.73214, 1.3095, 2.8473", \
-                        "0.68234, 0.69731, 0.73480, 0.82776, 1.0607, 1.6524, 3.1965");
+                    values ("0.15235, 0.16686, 0.20499, 0.30469, 0.56737, 1.2657, 3.1292", \
+                        "0.15636, 0.17086, 0.20896, 0.30861, 0.57122, 1.2695, 3.1330", \
+                        "0.16770, 0.18212, 0.22001, 0.31937, 0.58170, 1.2798, 3.1432", \
+                        "0.19921, 0.21337, 0.25064, 0.34889, 0.60988, 1.3069, 3.1696", \
+                        "0.27511, 0.28916, 0.32591, 0.42243, 0.67988, 1.3727, 3.2323", \
+                        "0.43674, 0.45165, 0.49012, 0.58873, 0.84529, 1.5311, 3.3810", \
+                        "0.77653, 0.79317, 0.83547, 0.94197, 1.2112, 1.9030, 3.7401");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066076, 0.072872, 0.089758, 0.13084, 0.23003, 0.46783, 1.0327", \
-                        "0.070753, 0.077552, 0.094470, 0.13559, 0.23480, 0.47260, 1.0375", \
-                        "0.084179, 0.091008, 0.10802, 0.14925, 0.24860, 0.48647, 1.0515", \
-                        "0.12036, 0.12723, 0.14430, 0.18579, 0.28553, 0.52381, 1.0891", \
-                        "0.20213, 0.21067, 0.23070, 0.27399, 0.37432, 0.61335, 1.1799", \
-                        "0.36138, 0.37348, 0.40162, 0.46145, 0.57672, 0.81817, 1.3866", \
-                        "0.68544, 0.70135, 0.73875, 0.81988, 0.98002, 1.2754, 1.8535");
+                    values ("0.074312, 0.081102, 0.098372, 0.14114, 0.24499, 0.49429, 1.0884", \
+                        "0.078860, 0.085661, 0.10292, 0.14571, 0.24956, 0.49883, 1.0929", \
+                        "0.091919, 0.098716, 0.11600, 0.15879, 0.26265, 0.51182, 1.1060", \
+                        "0.12782, 0.13458, 0.15182, 0.19462, 0.29861, 0.54802, 1.1425", \
+                        "0.21069, 0.21896, 0.23845, 0.28237, 0.38675, 0.63669, 1.2320", \
+                        "0.37189, 0.38334, 0.41087, 0.47058, 0.58851, 0.84098, 1.4380", \
+                        "0.69644, 0.71170, 0.74850, 0.82951, 0.99192, 1.2965, 1.9043");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072000, 0.085480, 0.12133, 0.21809, 0.47778, 1.1723, 3.0279", \
-                        "0.072007, 0.085412, 0.12140, 0.21796, 0.47764, 1.1723, 3.0279", \
-                        "0.072061, 0.085484, 0.12143, 0.21817, 0.47774, 1.1721, 3.0277", \
-                        "0.072151, 0.085582, 0.12140, 0.21825, 0.47756, 1.1722, 3.0279", \
-                        "0.073804, 0.086949, 0.12226, 0.21837, 0.47780, 1.1722, 3.0279", \
-                        "0.077392, 0.090539, 0.12598, 0.22133, 0.47829, 1.1724, 3.0281", \
-                        "0.081105, 0.094585, 0.13010, 0.22635, 0.48468, 1.1740, 3.0283");
+                    values ("0.10110, 0.11665, 0.15833, 0.26955, 0.56828, 1.3670, 3.5011", \
+                        "0.10112, 0.11664, 0.15822, 0.26971, 0.56816, 1.3671, 3.5010", \
+                        "0.10105, 0.11653, 0.15822, 0.26957, 0.56830, 1.3671, 3.5009", \
+                        "0.10113, 0.11659, 0.15800, 0.26964, 0.56828, 1.3669, 3.5010", \
+                        "0.10202, 0.11745, 0.15864, 0.26978, 0.56835, 1.3671, 3.5010", \
+                        "0.10550, 0.12100, 0.16184, 0.27173, 0.56846, 1.3672, 3.5009", \
+                        "0.10970, 0.12532, 0.16650, 0.27727, 0.57361, 1.3672, 3.5011");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042147, 0.048526, 0.065039, 0.10588, 0.20289, 0.43326, 1.0010", \
-                        "0.042119, 0.048506, 0.065044, 0.10590, 0.20288, 0.43331, 1.0009", \
-                        "0.042170, 0.048572, 0.065113, 0.10597, 0.20294, 0.43333, 1.0008", \
-                        "0.044826, 0.050717, 0.066555, 0.10681, 0.20338, 0.43352, 1.0011", \
-                        "0.064114, 0.069200, 0.082256, 0.11551, 0.20595, 0.43468, 1.0017", \
-                        "0.095718, 0.10316, 0.12001, 0.15697, 0.23431, 0.44090, 1.0042", \
-                        "0.13735, 0.14645, 0.16763, 0.21352, 0.30826, 0.50817, 1.0175");
+                    values ("0.050402, 0.057153, 0.074446, 0.11735, 0.22034, 0.46909, 1.0897", \
+                        "0.050363, 0.057122, 0.074412, 0.11732, 0.22030, 0.46912, 1.0899", \
+                        "0.050436, 0.057141, 0.074416, 0.11730, 0.22031, 0.46937, 1.0895", \
+                        "0.052787, 0.058988, 0.075691, 0.11805, 0.22071, 0.46959, 1.0901", \
+                        "0.071328, 0.076783, 0.090266, 0.12616, 0.22351, 0.47099, 1.0906", \
+                        "0.10432, 0.11133, 0.12818, 0.16662, 0.25098, 0.47775, 1.0936", \
+                        "0.14609, 0.15495, 0.17573, 0.22289, 0.32352, 0.54220, 1.1082");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032185, 0.035797, 0.045237, 0.069665, 0.13316, 0.30075, 0.74699", \
-                        "0.032541, 0.036129, 0.045557, 0.069983, 0.13350, 0.30112, 0.74738", \
-                        "0.034144, 0.037700, 0.047040, 0.071398, 0.13499, 0.30275, 0.74908", \
-                        "0.039854, 0.043323, 0.052472, 0.076542, 0.14005, 0.30798, 0.75449", \
-                        "0.054273, 0.057723, 0.066788, 0.090565, 0.15361, 0.32138, 0.76799", \
-                        "0.085361, 0.088950, 0.098273, 0.12244, 0.18567, 0.35318, 0.79972", \
-                        "0.15132, 0.15521, 0.16521, 0.19065, 0.25597, 0.42588, 0.87330");
+                    values ("0.036381, 0.039965, 0.049477, 0.074516, 0.14079, 0.31711, 0.78725", \
+                        "0.036650, 0.040235, 0.049730, 0.074758, 0.14101, 0.31732, 0.78745", \
+                        "0.037912, 0.041477, 0.050915, 0.075864, 0.14204, 0.31830, 0.78840", \
+                        "0.042731, 0.046219, 0.055489, 0.080120, 0.14592, 0.32188, 0.79181", \
+                        "0.055866, 0.059314, 0.068427, 0.092584, 0.15739, 0.33217, 0.80124", \
+                        "0.084996, 0.088557, 0.097883, 0.12224, 0.18655, 0.35923, 0.82550", \
+                        "0.14726, 0.15111, 0.16104, 0.18655, 0.25250, 0.42545, 0.88746");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017064, 0.015519, 0.011348, 0.00012811, -0.029970, -0.11053, -0.32586", \
-                        "0.017190, 0.015633, 0.011477, 0.00027036, -0.029820, -0.11037, -0.32570", \
-                        "0.017752, 0.016202, 0.012045, 0.00085454, -0.029207, -0.10974, -0.32507", \
-                        "0.019796, 0.018205, 0.013993, 0.0027639, -0.027313, -0.10786, -0.32319", \
-                        "0.025690, 0.024035, 0.019653, 0.0081409, -0.022237, -0.10297, -0.31843", \
-                        "0.039115, 0.037538, 0.033255, 0.021746, -0.0090907, -0.090704, -0.30674", \
-                        "0.068668, 0.067156, 0.063050, 0.051831, 0.021427, -0.060463, -0.27820");
+                    values ("0.015829, 0.014270, 0.010087, -0.0011450, -0.031260, -0.11184, -0.32721", \
+                        "0.015959, 0.014402, 0.010222, -0.0010034, -0.031113, -0.11169, -0.32706", \
+                        "0.016492, 0.014931, 0.010750, -0.00047113, -0.030571, -0.11114, -0.32651", \
+                        "0.018451, 0.016852, 0.012602, 0.0012930, -0.028867, -0.10947, -0.32486", \
+                        "0.024062, 0.022395, 0.017975, 0.0063812, -0.024121, -0.10499, -0.32053", \
+                        "0.037008, 0.035391, 0.031049, 0.019381, -0.011737, -0.093627, -0.30986", \
+                        "0.065315, 0.063769, 0.059594, 0.048218, 0.017410, -0.065152, -0.28357");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081212, 0.091716, 0.11909, 0.18974, 0.37368, 0.86014, 2.1566", \
-                        "0.085358, 0.095757, 0.12301, 0.19364, 0.37771, 0.86433, 2.1608", \
-                        "0.095779, 0.10600, 0.13289, 0.20328, 0.38764, 0.87473, 2.1715", \
-                        "0.11805, 0.12798, 0.15433, 0.22407, 0.40835, 0.89589, 2.1931", \
-                        "0.15821, 0.16848, 0.19536, 0.26540, 0.44958, 0.93756, 2.2354", \
-                        "0.23083, 0.24199, 0.27061, 0.34404, 0.53345, 1.0251, 2.3252", \
-                        "0.36797, 0.38077, 0.41293, 0.49318, 0.69516, 1.2067, 2.5209");
+                    values ("0.098708, 0.11009, 0.13994, 0.21778, 0.42209, 0.96405, 2.4093", \
+                        "0.10263, 0.11394, 0.14374, 0.22159, 0.42607, 0.96819, 2.4135", \
+                        "0.11229, 0.12350, 0.15314, 0.23097, 0.43572, 0.97822, 2.4238", \
+                        "0.13255, 0.14357, 0.17281, 0.25025, 0.45507, 0.99796, 2.4438", \
+                        "0.16930, 0.18058, 0.21021, 0.28790, 0.49280, 1.0361, 2.4826", \
+                        "0.23515, 0.24716, 0.27837, 0.35931, 0.56911, 1.1159, 2.5645", \
+                        "0.35774, 0.37122, 0.40574, 0.49332, 0.71556, 1.2814, 2.7427");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066076, 0.072872, 0.089758, 0.13084, 0.23003, 0.46783, 1.0327", \
-                        "0.070753, 0.077552, 0.094470, 0.13559, 0.23480, 0.47260, 1.0375", \
-                        "0.084179, 0.091008, 0.10802, 0.14925, 0.24860, 0.48647, 1.0515", \
-                        "0.12036, 0.12723, 0.14430, 0.18579, 0.28553, 0.52381, 1.0891", \
-                        "0.20213, 0.21067, 0.23070, 0.27399, 0.37432, 0.61335, 1.1799", \
-                        "0.36138, 0.37348, 0.40162, 0.46145, 0.57672, 0.81817, 1.3866", \
-                        "0.68544, 0.70135, 0.73875, 0.81988, 0.98002, 1.2754, 1.8535");
+                    values ("0.074312, 0.081102, 0.098372, 0.14114, 0.24499, 0.49429, 1.0884", \
+                        "0.078860, 0.085661, 0.10292, 0.14571, 0.24956, 0.49883, 1.0929", \
+                        "0.091919, 0.098716, 0.11600, 0.15879, 0.26265, 0.51182, 1.1060", \
+                        "0.12782, 0.13458, 0.15182, 0.19462, 0.29861, 0.54802, 1.1425", \
+                        "0.21069, 0.21896, 0.23845, 0.28237, 0.38675, 0.63669, 1.2320", \
+                        "0.37189, 0.38334, 0.41087, 0.47058, 0.58851, 0.84081, 1.4376", \
+                        "0.69644, 0.71170, 0.74850, 0.82951, 0.99192, 1.2965, 1.9032");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059062, 0.072042, 0.10665, 0.19924, 0.44678, 1.1084, 2.8751", \
-                        "0.059089, 0.071953, 0.10661, 0.19937, 0.44682, 1.1084, 2.8749", \
-                        "0.059155, 0.071978, 0.10656, 0.19933, 0.44693, 1.1084, 2.8751", \
-                        "0.059706, 0.072460, 0.10655, 0.19922, 0.44695, 1.1084, 2.8750", \
-                        "0.063075, 0.075404, 0.10909, 0.20049, 0.44695, 1.1083, 2.8751", \
-                        "0.067950, 0.079968, 0.11335, 0.20467, 0.45028, 1.1084, 2.8752", \
-                        "0.073419, 0.085943, 0.11933, 0.21076, 0.45825, 1.1166, 2.8752");
+                    values ("0.082934, 0.097559, 0.13655, 0.24055, 0.51890, 1.2627, 3.2491", \
+                        "0.082850, 0.097529, 0.13638, 0.24055, 0.51888, 1.2628, 3.2489", \
+                        "0.083001, 0.097554, 0.13660, 0.24061, 0.51903, 1.2627, 3.2489", \
+                        "0.083459, 0.097742, 0.13655, 0.24064, 0.51906, 1.2628, 3.2489", \
+                        "0.086336, 0.10038, 0.13861, 0.24168, 0.51903, 1.2627, 3.2489", \
+                        "0.090347, 0.10461, 0.14264, 0.24602, 0.52229, 1.2629, 3.2489", \
+                        "0.096326, 0.11062, 0.14920, 0.25258, 0.53079, 1.2702, 3.2492");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042147, 0.048526, 0.065039, 0.10588, 0.20288, 0.43322, 1.0009", \
-                        "0.042119, 0.048506, 0.065044, 0.10590, 0.20287, 0.43331, 1.0007", \
-                        "0.042170, 0.048572, 0.065113, 0.10597, 0.20294, 0.43333, 1.0007", \
-                        "0.044826, 0.050717, 0.066555, 0.10681, 0.20338, 0.43352, 1.0011", \
-                        "0.063785, 0.069023, 0.081936, 0.11538, 0.20595, 0.43468, 1.0016", \
-                        "0.095069, 0.10225, 0.11907, 0.15599, 0.23391, 0.44078, 1.0040", \
-                        "0.13524, 0.14446, 0.16553, 0.21163, 0.30713, 0.50680, 1.0171");
+                    values ("0.050402, 0.057153, 0.074446, 0.11735, 0.22034, 0.46909, 1.0897", \
+                        "0.050363, 0.057122, 0.074412, 0.11732, 0.22030, 0.46912, 1.0899", \
+                        "0.050436, 0.057141, 0.074416, 0.11730, 0.22031, 0.46937, 1.0895", \
+                        "0.052787, 0.058988, 0.075691, 0.11805, 0.22071, 0.46959, 1.0901", \
+                        "0.071278, 0.076783, 0.090266, 0.12616, 0.22351, 0.47099, 1.0906", \
+                        "0.10375, 0.11057, 0.12793, 0.16651, 0.25098, 0.47775, 1.0936", \
+                        "0.14415, 0.15351, 0.17444, 0.22191, 0.32352, 0.54220, 1.1082");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11816, 0.13081, 0.16353, 0.24769, 0.46621, 1.0432, 2.5801", \
-                        "0.12227, 0.13485, 0.16753, 0.25168, 0.47026, 1.0473, 2.5843", \
-                        "0.13376, 0.14625, 0.17868, 0.26262, 0.48140, 1.0588, 2.5961", \
-                        "0.16482, 0.17705, 0.20889, 0.29197, 0.51042, 1.0883, 2.6261", \
-                        "0.23557, 0.24787, 0.27958, 0.36171, 0.57872, 1.1561, 2.6941", \
-                        "0.38088, 0.39412, 0.42778, 0.51304, 0.73214, 1.3095, 2.8473", \
-                        "0.68234, 0.69731, 0.73480, 0.82776, 1.0607, 1.6524, 3.1965");
+                    values ("0.15235, 0.16686, 0.20499, 0.30469, 0.56737, 1.2657, 3.1292", \
+                        "0.15636, 0.17086, 0.20896, 0.30861, 0.57122, 1.2695, 3.1330", \
+                        "0.16770, 0.18212, 0.22001, 0.31937, 0.58170, 1.2798, 3.1432", \
+                        "0.19921, 0.21337, 0.25064, 0.34889, 0.60988, 1.3069, 3.1696", \
+                        "0.27511, 0.28916, 0.32591, 0.42243, 0.67988, 1.3727, 3.2323", \
+                        "0.43674, 0.45165, 0.49012, 0.58873, 0.84529, 1.5311, 3.3810", \
+                        "0.77653, 0.79317, 0.83547, 0.94197, 1.2112, 1.9030, 3.7401");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062350, 0.069027, 0.085800, 0.12687, 0.22619, 0.46422, 1.0292", \
-                        "0.067316, 0.074016, 0.090806, 0.13191, 0.23124, 0.46918, 1.0343", \
-                        "0.081429, 0.088167, 0.10504, 0.14625, 0.24570, 0.48377, 1.0489", \
-                        "0.11837, 0.12512, 0.14206, 0.18346, 0.28321, 0.52163, 1.0871", \
-                        "0.20004, 0.20860, 0.22871, 0.27190, 0.37218, 0.61133, 1.1778", \
-                        "0.35894, 0.37091, 0.39908, 0.45889, 0.57435, 0.81584, 1.3841", \
-                        "0.68129, 0.69725, 0.73472, 0.81582, 0.97613, 1.2718, 1.8500");
+                    values ("0.070294, 0.076964, 0.094007, 0.13643, 0.23986, 0.48875, 1.0826", \
+                        "0.075313, 0.081984, 0.099039, 0.14147, 0.24489, 0.49383, 1.0876", \
+                        "0.089537, 0.096253, 0.11334, 0.15582, 0.25929, 0.50826, 1.1021", \
+                        "0.12658, 0.13334, 0.15052, 0.19316, 0.29691, 0.54606, 1.1402", \
+                        "0.20971, 0.21802, 0.23761, 0.28170, 0.38619, 0.63606, 1.2311", \
+                        "0.36986, 0.38150, 0.40927, 0.46954, 0.58819, 0.84098, 1.4380", \
+                        "0.69020, 0.70553, 0.74284, 0.82469, 0.98924, 1.2961, 1.9043");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072000, 0.085480, 0.12133, 0.21809, 0.47778, 1.1723, 3.0279", \
-                        "0.072007, 0.085412, 0.12140, 0.21796, 0.47764, 1.1723, 3.0279", \
-                        "0.072061, 0.085484, 0.12143, 0.21817, 0.47774, 1.1721, 3.0277", \
-                        "0.072151, 0.085582, 0.12140, 0.21825, 0.47756, 1.1722, 3.0279", \
-                        "0.073804, 0.086949, 0.12226, 0.21837, 0.47780, 1.1722, 3.0279", \
-                        "0.077392, 0.090539, 0.12598, 0.22133, 0.47829, 1.1724, 3.0281", \
-                        "0.081105, 0.094585, 0.13010, 0.22635, 0.48468, 1.1740, 3.0283");
+                    values ("0.10110, 0.11665, 0.15833, 0.26955, 0.56828, 1.3670, 3.5011", \
+                        "0.10112, 0.11664, 0.15822, 0.26971, 0.56816, 1.3671, 3.5010", \
+                        "0.10105, 0.11653, 0.15822, 0.26957, 0.56830, 1.3671, 3.5009", \
+                        "0.10113, 0.11659, 0.15800, 0.26964, 0.56828, 1.3669, 3.5010", \
+                        "0.10202, 0.11745, 0.15864, 0.26978, 0.56835, 1.3671, 3.5010", \
+                        "0.10550, 0.12100, 0.16184, 0.27173, 0.56846, 1.3672, 3.5009", \
+                        "0.10970, 0.12532, 0.16650, 0.27727, 0.57361, 1.3672, 3.5011");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.040628, 0.047238, 0.064207, 0.10561, 0.20289, 0.43326, 1.0010", \
-                        "0.040659, 0.047263, 0.064211, 0.10562, 0.20288, 0.43329, 1.0009", \
-                        "0.040927, 0.047498, 0.064378, 0.10571, 0.20293, 0.43331, 1.0008", \
-                        "0.044348, 0.050217, 0.066022, 0.10656, 0.20338, 0.43352, 1.0011", \
-                        "0.064114, 0.069200, 0.082256, 0.11551, 0.20595, 0.43465, 1.0017", \
-                        "0.095718, 0.10316, 0.12001, 0.15697, 0.23431, 0.44090, 1.0042", \
-                        "0.13735, 0.14645, 0.16763, 0.21352, 0.30826, 0.50817, 1.0175");
+                    values ("0.049552, 0.056329, 0.073723, 0.11674, 0.21983, 0.46885, 1.0895", \
+                        "0.049575, 0.056314, 0.073726, 0.11672, 0.21983, 0.46874, 1.0894", \
+                        "0.049762, 0.056521, 0.073851, 0.11682, 0.21987, 0.46879, 1.0895", \
+                        "0.052543, 0.058752, 0.075373, 0.11772, 0.22043, 0.46949, 1.0891", \
+                        "0.071328, 0.076651, 0.090251, 0.12581, 0.22323, 0.47053, 1.0903", \
+                        "0.10432, 0.11133, 0.12818, 0.16662, 0.25022, 0.47753, 1.0934", \
+                        "0.14609, 0.15495, 0.17573, 0.22289, 0.32337, 0.54202, 1.1075");
                 }
             }
         }

@@ -51,7 +51,7 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
     }
     cell ("gatelabs__cplsum_1") {
         area : 13.763;
-        cell_leakage_power : 0.026047;
+        cell_leakage_power : 0.026048;
         leakage_power () {
             value : 0.025813;
             when : "!CIN&!H";
@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0085211;
-            rise_capacitance : 0.0053745;
-            fall_capacitance : 0.011668;
+            capacitance : 0.0089578;
+            rise_capacitance : 0.0056875;
+            fall_capacitance : 0.012228;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010627;
-            rise_capacitance : 0.0010631;
-            fall_capacitance : 0.0010624;
+            capacitance : 0.0011813;
+            rise_capacitance : 0.0011813;
+            fall_capacitance : 0.0011814;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.0010119;
-            rise_capacitance : 0.0010119;
-            fall_capacitance : 0.0010118;
+            capacitance : 0.0011537;
+            rise_capacitance : 0.0011539;
+            fall_capacitance : 0.0011536;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.089541;
+            max_capacitance : 0.075403;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11095, 0.12290, 0.15404, 0.23422, 0.44039, 0.98248, 2.4260", \
-                        "0.11455, 0.12647, 0.15751, 0.23759, 0.44393, 0.98610, 2.4297", \
-                        "0.12238, 0.13412, 0.16476, 0.24435, 0.45101, 0.99389, 2.4377", \
-                        "0.13954, 0.15109, 0.18129, 0.26025, 0.46716, 1.0113, 2.4560", \
-                        "0.19634, 0.20929, 0.23948, 0.31007, 0.50269, 1.0479, 2.4941", \
-                        "0.34401, 0.36236, 0.40563, 0.49759, 0.68868, 1.1823, 2.5739", \
-                        "0.65650, 0.68090, 0.73942, 0.86810, 1.1224, 1.6304, 2.9444");
+                    values ("0.14363, 0.15695, 0.19167, 0.28233, 0.52474, 1.1793, 2.9363", \
+                        "0.14713, 0.16050, 0.19528, 0.28617, 0.52873, 1.1832, 2.9400", \
+                        "0.15344, 0.16672, 0.20154, 0.29281, 0.53592, 1.1904, 2.9470", \
+                        "0.16694, 0.18030, 0.21539, 0.30747, 0.55164, 1.2063, 2.9623", \
+                        "0.22988, 0.24192, 0.27213, 0.35133, 0.58555, 1.2399, 2.9946", \
+                        "0.39177, 0.40914, 0.45091, 0.54285, 0.75327, 1.3105, 3.0631", \
+                        "0.72091, 0.74469, 0.80284, 0.93340, 1.1967, 1.7582, 3.2346");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10167, 0.10822, 0.12434, 0.16373, 0.26180, 0.50824, 1.1285", \
-                        "0.10582, 0.11237, 0.12852, 0.16793, 0.26600, 0.51246, 1.1327", \
-                        "0.11768, 0.12421, 0.14036, 0.17981, 0.27790, 0.52433, 1.1445", \
-                        "0.14732, 0.15384, 0.17003, 0.20962, 0.30781, 0.55423, 1.1743", \
-                        "0.20648, 0.21306, 0.22936, 0.26937, 0.36795, 0.61467, 1.2350", \
-                        "0.31287, 0.31964, 0.33619, 0.37606, 0.47491, 0.72382, 1.3461", \
-                        "0.51931, 0.52671, 0.54407, 0.58431, 0.68230, 0.93030, 1.5585");
+                    values ("0.10784, 0.11415, 0.13041, 0.17184, 0.27663, 0.54069, 1.2055", \
+                        "0.11275, 0.11908, 0.13537, 0.17681, 0.28159, 0.54557, 1.2104", \
+                        "0.12531, 0.13167, 0.14800, 0.18948, 0.29422, 0.55819, 1.2230", \
+                        "0.15550, 0.16191, 0.17833, 0.21990, 0.32460, 0.58847, 1.2532", \
+                        "0.21641, 0.22289, 0.23951, 0.28133, 0.38623, 0.65007, 1.3147", \
+                        "0.32502, 0.33178, 0.34876, 0.39085, 0.49588, 0.75987, 1.4246", \
+                        "0.53341, 0.54078, 0.55862, 0.60143, 0.70692, 0.97096, 1.6357");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062425, 0.075688, 0.11120, 0.20688, 0.46306, 1.1479, 2.9770", \
-                        "0.062372, 0.075613, 0.11128, 0.20708, 0.46310, 1.1480, 2.9769", \
-                        "0.062424, 0.075592, 0.11137, 0.20715, 0.46318, 1.1480, 2.9769", \
-                        "0.062654, 0.075790, 0.11136, 0.20689, 0.46317, 1.1481, 2.9769", \
-                        "0.075251, 0.086023, 0.11502, 0.20751, 0.46333, 1.1478, 2.9769", \
-                        "0.10181, 0.11756, 0.15382, 0.23279, 0.46444, 1.1481, 2.9770", \
-                        "0.12767, 0.14924, 0.20031, 0.31049, 0.52924, 1.1513, 2.9773");
+                    values ("0.090787, 0.10604, 0.14671, 0.25592, 0.54818, 1.3296, 3.4167", \
+                        "0.090861, 0.10603, 0.14670, 0.25587, 0.54816, 1.3295, 3.4167", \
+                        "0.090798, 0.10586, 0.14672, 0.25596, 0.54810, 1.3296, 3.4168", \
+                        "0.090859, 0.10610, 0.14675, 0.25589, 0.54804, 1.3296, 3.4169", \
+                        "0.091514, 0.10676, 0.14708, 0.25599, 0.54817, 1.3295, 3.4168", \
+                        "0.12215, 0.13725, 0.17413, 0.26240, 0.54870, 1.3295, 3.4170", \
+                        "0.15697, 0.17777, 0.22856, 0.34138, 0.58204, 1.3318, 3.4170");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038533, 0.044835, 0.061428, 0.10381, 0.20719, 0.45269, 1.0469", \
-                        "0.038522, 0.044804, 0.061420, 0.10382, 0.20720, 0.45267, 1.0468", \
-                        "0.038729, 0.045392, 0.062018, 0.10385, 0.20728, 0.45271, 1.0469", \
-                        "0.043518, 0.049949, 0.066361, 0.10618, 0.20713, 0.45265, 1.0467", \
-                        "0.058244, 0.064589, 0.079869, 0.11727, 0.21179, 0.45280, 1.0469", \
-                        "0.089411, 0.097457, 0.11601, 0.15406, 0.23777, 0.46242, 1.0481", \
-                        "0.14541, 0.15680, 0.18329, 0.23686, 0.32820, 0.51992, 1.0663");
+                    values ("0.048192, 0.054931, 0.072511, 0.11716, 0.22644, 0.49021, 1.1370", \
+                        "0.048155, 0.054892, 0.072469, 0.11715, 0.22641, 0.49012, 1.1370", \
+                        "0.048126, 0.054861, 0.072431, 0.11714, 0.22643, 0.49018, 1.1370", \
+                        "0.052372, 0.058642, 0.075229, 0.11860, 0.22654, 0.49019, 1.1370", \
+                        "0.067033, 0.072455, 0.087114, 0.12737, 0.23329, 0.49330, 1.1386", \
+                        "0.10250, 0.10902, 0.12458, 0.16064, 0.25469, 0.50667, 1.1451", \
+                        "0.16662, 0.17642, 0.19897, 0.24681, 0.34015, 0.55643, 1.1720");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031072, 0.034037, 0.041838, 0.062002, 0.11438, 0.25788, 0.64040", \
-                        "0.031421, 0.034349, 0.042030, 0.062056, 0.11423, 0.25784, 0.64001", \
-                        "0.033287, 0.036118, 0.043642, 0.063455, 0.11551, 0.25831, 0.64054", \
-                        "0.038748, 0.041622, 0.049158, 0.068916, 0.12095, 0.26109, 0.64370", \
-                        "0.051166, 0.054471, 0.062875, 0.083621, 0.13615, 0.27379, 0.65254", \
-                        "0.079781, 0.083615, 0.093391, 0.11705, 0.17295, 0.31213, 0.67763", \
-                        "0.14595, 0.15048, 0.16183, 0.18913, 0.25285, 0.40046, 0.76957");
+                    values ("0.037935, 0.040985, 0.048905, 0.069144, 0.12132, 0.26417, 0.66470", \
+                        "0.038006, 0.041013, 0.048856, 0.069055, 0.12133, 0.26418, 0.66468", \
+                        "0.039292, 0.042227, 0.049934, 0.070019, 0.12239, 0.26459, 0.66502", \
+                        "0.044203, 0.047106, 0.054735, 0.074692, 0.12704, 0.26691, 0.66721", \
+                        "0.056704, 0.059842, 0.067871, 0.088184, 0.14068, 0.27882, 0.67375", \
+                        "0.084698, 0.088284, 0.097428, 0.11997, 0.17451, 0.31343, 0.69000", \
+                        "0.14698, 0.15116, 0.16182, 0.18792, 0.24953, 0.39452, 0.76328");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027699, 0.026158, 0.021968, 0.010677, -0.019599, -0.10034, -0.31611", \
-                        "0.027347, 0.025811, 0.021640, 0.010351, -0.019934, -0.10072, -0.31633", \
-                        "0.027062, 0.025529, 0.021368, 0.010079, -0.020196, -0.10096, -0.31660", \
-                        "0.026993, 0.025455, 0.021308, 0.010073, -0.020165, -0.10094, -0.31659", \
-                        "0.027553, 0.026000, 0.021843, 0.010660, -0.019513, -0.10026, -0.31590", \
-                        "0.029771, 0.028171, 0.023947, 0.012739, -0.017379, -0.098102, -0.31370", \
-                        "0.050109, 0.045499, 0.034958, 0.018506, -0.011622, -0.092295, -0.30793");
+                    values ("0.026333, 0.024685, 0.020320, 0.0088095, -0.021602, -0.10246, -0.31810", \
+                        "0.026208, 0.024561, 0.020201, 0.0086927, -0.021722, -0.10258, -0.31823", \
+                        "0.026150, 0.024514, 0.020167, 0.0086639, -0.021763, -0.10263, -0.31829", \
+                        "0.026279, 0.024657, 0.020337, 0.0088596, -0.021574, -0.10247, -0.31814", \
+                        "0.026956, 0.025338, 0.021043, 0.0095979, -0.020811, -0.10174, -0.31745", \
+                        "0.029096, 0.027471, 0.023157, 0.011709, -0.018726, -0.099703, -0.31543", \
+                        "0.041284, 0.037434, 0.028672, 0.017157, -0.013347, -0.094414, -0.31030");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11095, 0.12290, 0.15404, 0.23422, 0.44039, 0.98248, 2.4260", \
-                        "0.11455, 0.12647, 0.15751, 0.23759, 0.44393, 0.98610, 2.4297", \
-                        "0.12238, 0.13412, 0.16476, 0.24435, 0.45101, 0.99389, 2.4377", \
-                        "0.13954, 0.15109, 0.18129, 0.26025, 0.46716, 1.0113, 2.4560", \
-                        "0.17550, 0.18716, 0.21735, 0.29609, 0.50269, 1.0479, 2.4941", \
-                        "0.24245, 0.25479, 0.28643, 0.36738, 0.57670, 1.1247, 2.5739", \
-                        "0.36663, 0.38031, 0.41468, 0.50085, 0.71971, 1.2817, 2.7429");
+                    values ("0.14363, 0.15695, 0.19167, 0.28233, 0.52474, 1.1793, 2.9363", \
+                        "0.14713, 0.16050, 0.19528, 0.28617, 0.52873, 1.1832, 2.9400", \
+                        "0.15344, 0.16672, 0.20154, 0.29281, 0.53592, 1.1904, 2.9470", \
+                        "0.16694, 0.18030, 0.21539, 0.30747, 0.55164, 1.2063, 2.9623", \
+                        "0.19940, 0.21284, 0.24815, 0.34076, 0.58555, 1.2399, 2.9946", \
+                        "0.26215, 0.27634, 0.31312, 0.40804, 0.65548, 1.3105, 3.0631", \
+                        "0.37920, 0.39460, 0.43402, 0.53429, 0.79150, 1.4580, 3.2134");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10167, 0.10822, 0.12434, 0.16373, 0.26180, 0.50824, 1.1285", \
-                        "0.10582, 0.11237, 0.12852, 0.16793, 0.26600, 0.51246, 1.1327", \
-                        "0.11768, 0.12421, 0.14036, 0.17981, 0.27790, 0.52433, 1.1445", \
-                        "0.14732, 0.15384, 0.17003, 0.20962, 0.30781, 0.55423, 1.1743", \
-                        "0.20648, 0.21306, 0.22936, 0.26937, 0.36795, 0.61467, 1.2350", \
-                        "0.31287, 0.31964, 0.33619, 0.37606, 0.47491, 0.72382, 1.3461", \
-                        "0.51931, 0.52671, 0.54407, 0.58431, 0.68230, 0.93030, 1.5585");
+                    values ("0.10784, 0.11415, 0.13041, 0.17184, 0.27663, 0.54069, 1.2055", \
+                        "0.11275, 0.11908, 0.13537, 0.17681, 0.28159, 0.54557, 1.2104", \
+                        "0.12531, 0.13167, 0.14800, 0.18948, 0.29422, 0.55819, 1.2230", \
+                        "0.15550, 0.16191, 0.17833, 0.21990, 0.32460, 0.58847, 1.2532", \
+                        "0.21641, 0.22289, 0.23951, 0.28133, 0.38623, 0.65007, 1.3147", \
+                        "0.32502, 0.33178, 0.34876, 0.39085, 0.49588, 0.75987, 1.4246", \
+                        "0.53341, 0.54078, 0.55862, 0.60143, 0.70692, 0.97096, 1.6357");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062425, 0.075688, 0.11120, 0.20688, 0.46306, 1.1479, 2.9770", \
-                        "0.062372, 0.075613, 0.11128, 0.20708, 0.46310, 1.1480, 2.9769", \
-                        "0.062424, 0.075592, 0.11137, 0.20715, 0.46318, 1.1480, 2.9769", \
-                        "0.062654, 0.075790, 0.11136, 0.20689, 0.46317, 1.1481, 2.9769", \
-                        "0.063886, 0.076839, 0.11211, 0.20751, 0.46333, 1.1478, 2.9769", \
-                        "0.067931, 0.080325, 0.11493, 0.20921, 0.46444, 1.1481, 2.9770", \
-                        "0.072589, 0.085259, 0.11908, 0.21287, 0.46824, 1.1513, 2.9773");
+                    values ("0.090787, 0.10604, 0.14671, 0.25592, 0.54818, 1.3296, 3.4167", \
+                        "0.090861, 0.10603, 0.14670, 0.25587, 0.54816, 1.3295, 3.4167", \
+                        "0.090798, 0.10586, 0.14672, 0.25596, 0.54810, 1.3296, 3.4168", \
+                        "0.090859, 0.10610, 0.14675, 0.25589, 0.54804, 1.3296, 3.4169", \
+                        "0.091514, 0.10676, 0.14708, 0.25599, 0.54817, 1.3295, 3.4168", \
+                        "0.095007, 0.10984, 0.14961, 0.25702, 0.54870, 1.3295, 3.4170", \
+                        "0.099319, 0.11386, 0.15380, 0.26167, 0.55284, 1.3318, 3.4170");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038533, 0.044835, 0.061428, 0.10381, 0.20712, 0.45269, 1.0469", \
-                        "0.038522, 0.044804, 0.061420, 0.10382, 0.20711, 0.45263, 1.0468", \
-                        "0.038540, 0.044839, 0.061421, 0.10380, 0.20711, 0.45267, 1.0468", \
-                        "0.038736, 0.045004, 0.061494, 0.10383, 0.20713, 0.45265, 1.0467", \
-                        "0.041686, 0.047460, 0.063261, 0.10472, 0.20743, 0.45280, 1.0469", \
-                        "0.048397, 0.053419, 0.067406, 0.10667, 0.20898, 0.45516, 1.0481", \
-                        "0.059390, 0.063758, 0.075981, 0.11127, 0.20934, 0.45578, 1.0551");
+                    values ("0.048192, 0.054931, 0.072511, 0.11716, 0.22644, 0.49021, 1.1370", \
+                        "0.048155, 0.054892, 0.072469, 0.11715, 0.22641, 0.49012, 1.1370", \
+                        "0.048126, 0.054861, 0.072431, 0.11714, 0.22643, 0.49018, 1.1370", \
+                        "0.048125, 0.054835, 0.072400, 0.11711, 0.22638, 0.49019, 1.1370", \
+                        "0.049642, 0.056133, 0.073272, 0.11755, 0.22668, 0.49027, 1.1372", \
+                        "0.054224, 0.060165, 0.076127, 0.11894, 0.22722, 0.49057, 1.1374", \
+                        "0.062116, 0.067543, 0.082182, 0.12250, 0.22880, 0.49116, 1.1376");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068682, 0.079099, 0.10668, 0.17858, 0.36542, 0.85798, 2.1689", \
-                        "0.074253, 0.084527, 0.11184, 0.18339, 0.37028, 0.86310, 2.1743", \
-                        "0.087873, 0.097926, 0.12480, 0.19583, 0.38265, 0.87594, 2.1876", \
-                        "0.12180, 0.13175, 0.15825, 0.22870, 0.41517, 0.90879, 2.2211", \
-                        "0.19634, 0.20929, 0.23948, 0.31007, 0.49616, 0.98988, 2.3029", \
-                        "0.34401, 0.36236, 0.40563, 0.49759, 0.68868, 1.1823, 2.4956", \
-                        "0.65650, 0.68090, 0.73942, 0.86810, 1.1224, 1.6304, 2.9444");
+                    values ("0.099285, 0.11118, 0.14234, 0.22295, 0.43271, 0.98656, 2.4616", \
+                        "0.10408, 0.11587, 0.14676, 0.22726, 0.43726, 0.99151, 2.4667", \
+                        "0.11657, 0.12815, 0.15865, 0.23877, 0.44896, 1.0039, 2.4796", \
+                        "0.14959, 0.16098, 0.19109, 0.27060, 0.48055, 1.0361, 2.5126", \
+                        "0.22988, 0.24192, 0.27213, 0.35133, 0.56073, 1.1162, 2.5936", \
+                        "0.39177, 0.40914, 0.45091, 0.54285, 0.75327, 1.3081, 2.7854", \
+                        "0.72091, 0.74469, 0.80284, 0.93340, 1.1967, 1.7582, 3.2346");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046196, 0.052627, 0.068696, 0.10838, 0.20699, 0.45393, 1.0745", \
-                        "0.042682, 0.049194, 0.065386, 0.10519, 0.20388, 0.45092, 1.0716", \
-                        "0.039180, 0.045943, 0.062139, 0.10208, 0.20095, 0.44809, 1.0688", \
-                        "0.032291, 0.039951, 0.057951, 0.099289, 0.19781, 0.44481, 1.0653", \
-                        "0.015496, 0.024737, 0.046490, 0.092323, 0.19514, 0.44159, 1.0617", \
-                        "-0.035966, -0.023399, 0.0066107, 0.067820, 0.18573, 0.44302, 1.0628", \
-                        "-0.17910, -0.16075, -0.11824, -0.028849, 0.13587, 0.43423, 1.0781");
+                    values ("0.061289, 0.067744, 0.084269, 0.12593, 0.23062, 0.49416, 1.1581", \
+                        "0.058934, 0.065366, 0.081868, 0.12352, 0.22822, 0.49176, 1.1557", \
+                        "0.056004, 0.062488, 0.079110, 0.12095, 0.22587, 0.48964, 1.1537", \
+                        "0.050560, 0.057594, 0.075270, 0.11852, 0.22434, 0.48898, 1.1539", \
+                        "0.037854, 0.046147, 0.066057, 0.11240, 0.22270, 0.49001, 1.1572", \
+                        "-0.0052651, 0.0066032, 0.034012, 0.093073, 0.21469, 0.49239, 1.1660", \
+                        "-0.13615, -0.11839, -0.077698, 0.0080468, 0.17388, 0.48600, 1.1832");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054343, 0.067858, 0.10386, 0.19848, 0.44945, 1.1199, 2.9106", \
-                        "0.054427, 0.067964, 0.10388, 0.19847, 0.44936, 1.1199, 2.9106", \
-                        "0.054505, 0.068006, 0.10369, 0.19849, 0.44936, 1.1200, 2.9104", \
-                        "0.056184, 0.068752, 0.10393, 0.19850, 0.44945, 1.1200, 2.9105", \
-                        "0.075251, 0.086023, 0.11502, 0.20018, 0.44958, 1.1200, 2.9106", \
-                        "0.10181, 0.11756, 0.15382, 0.23279, 0.45489, 1.1200, 2.9106", \
-                        "0.12767, 0.14924, 0.20031, 0.31049, 0.52924, 1.1288, 2.9108");
+                    values ("0.080903, 0.095523, 0.13481, 0.24016, 0.52188, 1.2745, 3.2842", \
+                        "0.080910, 0.095449, 0.13463, 0.24006, 0.52185, 1.2745, 3.2844", \
+                        "0.080930, 0.095496, 0.13478, 0.24018, 0.52179, 1.2745, 3.2843", \
+                        "0.080895, 0.095439, 0.13479, 0.23998, 0.52185, 1.2745, 3.2844", \
+                        "0.091174, 0.10366, 0.13857, 0.24027, 0.52174, 1.2745, 3.2845", \
+                        "0.12215, 0.13725, 0.17413, 0.26240, 0.52333, 1.2744, 3.2845", \
+                        "0.15697, 0.17777, 0.22856, 0.34138, 0.58204, 1.2769, 3.2845");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037411, 0.043839, 0.060782, 0.10369, 0.20719, 0.45268, 1.0468", \
-                        "0.037943, 0.044376, 0.061111, 0.10381, 0.20720, 0.45267, 1.0468", \
-                        "0.038729, 0.045392, 0.062018, 0.10385, 0.20728, 0.45271, 1.0469", \
-                        "0.043518, 0.049949, 0.066361, 0.10618, 0.20685, 0.45243, 1.0467", \
-                        "0.058244, 0.064589, 0.079869, 0.11727, 0.21179, 0.45142, 1.0460", \
-                        "0.089411, 0.097457, 0.11601, 0.15406, 0.23777, 0.46242, 1.0439", \
-                        "0.14541, 0.15680, 0.18329, 0.23686, 0.32820, 0.51992, 1.0663");
+                    values ("0.045230, 0.052152, 0.070149, 0.11537, 0.22516, 0.48929, 1.1362", \
+                        "0.045295, 0.052210, 0.070164, 0.11537, 0.22517, 0.48929, 1.1363", \
+                        "0.046827, 0.053337, 0.070636, 0.11568, 0.22536, 0.48944, 1.1363", \
+                        "0.052372, 0.058642, 0.075229, 0.11860, 0.22654, 0.49010, 1.1367", \
+                        "0.067033, 0.072455, 0.087114, 0.12737, 0.23329, 0.49330, 1.1386", \
+                        "0.10250, 0.10902, 0.12458, 0.16064, 0.25469, 0.50667, 1.1451", \
+                        "0.16662, 0.17642, 0.19897, 0.24681, 0.34015, 0.55643, 1.1720");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097589, 0.10935, 0.13987, 0.21847, 0.42312, 0.96465, 2.4082", \
-                        "0.10189, 0.11359, 0.14397, 0.22252, 0.42728, 0.96902, 2.4126", \
-                        "0.11306, 0.12457, 0.15464, 0.23300, 0.43820, 0.98049, 2.4244", \
-                        "0.13899, 0.15038, 0.18015, 0.25810, 0.46340, 1.0065, 2.4510", \
-                        "0.19073, 0.20235, 0.23248, 0.31072, 0.51601, 1.0596, 2.5051", \
-                        "0.29179, 0.30417, 0.33584, 0.41694, 0.62625, 1.1729, 2.6206", \
-                        "0.49580, 0.50956, 0.54427, 0.63130, 0.85143, 1.4142, 2.8742");
+                    values ("0.13085, 0.14458, 0.18058, 0.27475, 0.52289, 1.1825, 2.9424", \
+                        "0.13522, 0.14890, 0.18484, 0.27892, 0.52697, 1.1865, 2.9463", \
+                        "0.14692, 0.16048, 0.19617, 0.28988, 0.53759, 1.1969, 2.9565", \
+                        "0.17571, 0.18915, 0.22446, 0.31740, 0.56411, 1.2225, 2.9815", \
+                        "0.23635, 0.24998, 0.28545, 0.37809, 0.62332, 1.2793, 3.0362", \
+                        "0.35906, 0.37334, 0.41028, 0.50560, 0.75302, 1.4072, 3.1592", \
+                        "0.61321, 0.62880, 0.66859, 0.76955, 1.0274, 1.6927, 3.4435");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057728, 0.064102, 0.080045, 0.11943, 0.21767, 0.46426, 1.0845", \
-                        "0.062934, 0.069338, 0.085318, 0.12476, 0.22301, 0.46967, 1.0899", \
-                        "0.077884, 0.084339, 0.10042, 0.14003, 0.23845, 0.48513, 1.1054", \
-                        "0.11682, 0.12337, 0.13968, 0.17965, 0.27849, 0.52560, 1.1463", \
-                        "0.20411, 0.21264, 0.23198, 0.27368, 0.37335, 0.62133, 1.2431", \
-                        "0.37900, 0.39139, 0.41987, 0.47863, 0.58951, 0.83938, 1.4632", \
-                        "0.73619, 0.75396, 0.79493, 0.88092, 1.0435, 1.3312, 1.9594");
+                    values ("0.066576, 0.073080, 0.089736, 0.13172, 0.23687, 0.50100, 1.1655", \
+                        "0.071631, 0.078142, 0.094819, 0.13680, 0.24197, 0.50604, 1.1706", \
+                        "0.086192, 0.092718, 0.10942, 0.15144, 0.25662, 0.52073, 1.1852", \
+                        "0.12492, 0.13148, 0.14823, 0.19036, 0.29572, 0.56003, 1.2247", \
+                        "0.21405, 0.22211, 0.24095, 0.28409, 0.39003, 0.65496, 1.3205", \
+                        "0.39197, 0.40375, 0.43162, 0.49058, 0.60627, 0.87373, 1.5414", \
+                        "0.75011, 0.76727, 0.80814, 0.89506, 1.0628, 1.3659, 2.0399");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062361, 0.075563, 0.11136, 0.20712, 0.46327, 1.1480, 2.9769", \
-                        "0.062380, 0.075707, 0.11125, 0.20708, 0.46318, 1.1480, 2.9769", \
-                        "0.062331, 0.075595, 0.11134, 0.20713, 0.46315, 1.1479, 2.9769", \
-                        "0.062589, 0.075706, 0.11134, 0.20708, 0.46332, 1.1480, 2.9767", \
-                        "0.063980, 0.076919, 0.11231, 0.20750, 0.46333, 1.1480, 2.9771", \
-                        "0.066352, 0.079156, 0.11406, 0.20899, 0.46419, 1.1481, 2.9771", \
-                        "0.069472, 0.082133, 0.11660, 0.21129, 0.46713, 1.1506, 2.9773");
+                    values ("0.090753, 0.10607, 0.14656, 0.25595, 0.54813, 1.3296, 3.4168", \
+                        "0.090805, 0.10608, 0.14675, 0.25588, 0.54815, 1.3296, 3.4170", \
+                        "0.090831, 0.10601, 0.14673, 0.25590, 0.54821, 1.3295, 3.4169", \
+                        "0.090950, 0.10609, 0.14673, 0.25596, 0.54816, 1.3295, 3.4168", \
+                        "0.091986, 0.10695, 0.14740, 0.25599, 0.54825, 1.3297, 3.4169", \
+                        "0.093837, 0.10878, 0.14913, 0.25770, 0.54867, 1.3296, 3.4169", \
+                        "0.096159, 0.11115, 0.15146, 0.25983, 0.55186, 1.3308, 3.4169");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037893, 0.044378, 0.061193, 0.10375, 0.20711, 0.45263, 1.0468", \
-                        "0.037843, 0.044329, 0.061170, 0.10377, 0.20710, 0.45267, 1.0468", \
-                        "0.037822, 0.044333, 0.061207, 0.10383, 0.20717, 0.45266, 1.0468", \
-                        "0.040211, 0.046154, 0.062348, 0.10445, 0.20746, 0.45285, 1.0470", \
-                        "0.058423, 0.063442, 0.075776, 0.11081, 0.20905, 0.45336, 1.0473", \
-                        "0.095173, 0.10215, 0.11831, 0.15359, 0.23073, 0.45671, 1.0485", \
-                        "0.15343, 0.16293, 0.18600, 0.23448, 0.32798, 0.51202, 1.0554");
+                    values ("0.046583, 0.053481, 0.071335, 0.11639, 0.22593, 0.48987, 1.1366", \
+                        "0.046549, 0.053424, 0.071303, 0.11636, 0.22593, 0.48979, 1.1368", \
+                        "0.046577, 0.053441, 0.071300, 0.11631, 0.22589, 0.48984, 1.1368", \
+                        "0.048600, 0.055040, 0.072317, 0.11685, 0.22615, 0.48999, 1.1367", \
+                        "0.066070, 0.071117, 0.084775, 0.12303, 0.22810, 0.49096, 1.1375", \
+                        "0.10387, 0.11092, 0.12784, 0.16432, 0.24908, 0.49551, 1.1398", \
+                        "0.16242, 0.17204, 0.19528, 0.24595, 0.34592, 0.54949, 1.1495");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026602, 0.029771, 0.037972, 0.058946, 0.11324, 0.25669, 0.63886", \
-                        "0.026983, 0.030128, 0.038280, 0.059239, 0.11359, 0.25711, 0.63930", \
-                        "0.028525, 0.031602, 0.039649, 0.060556, 0.11508, 0.25880, 0.64112", \
-                        "0.033159, 0.036208, 0.044165, 0.064966, 0.11958, 0.26357, 0.64613", \
-                        "0.043778, 0.046862, 0.054877, 0.075726, 0.13036, 0.27460, 0.65751", \
-                        "0.066365, 0.069579, 0.077840, 0.099149, 0.15446, 0.29948, 0.68310", \
-                        "0.11449, 0.11793, 0.12671, 0.14899, 0.20603, 0.35383, 0.74039");
+                    values ("0.029964, 0.033091, 0.041304, 0.062809, 0.11949, 0.27008, 0.67143", \
+                        "0.030272, 0.033389, 0.041581, 0.063062, 0.11971, 0.27028, 0.67161", \
+                        "0.031608, 0.034683, 0.042803, 0.064181, 0.12075, 0.27125, 0.67254", \
+                        "0.035897, 0.038936, 0.046954, 0.068120, 0.12440, 0.27466, 0.67579", \
+                        "0.046005, 0.049065, 0.057104, 0.078192, 0.13407, 0.28365, 0.68420", \
+                        "0.067827, 0.070984, 0.079209, 0.10063, 0.15673, 0.30563, 0.70473", \
+                        "0.11461, 0.11796, 0.12660, 0.14882, 0.20627, 0.35651, 0.75450");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015795, 0.014237, 0.010046, -0.0012254, -0.031423, -0.11215, -0.32773", \
-                        "0.015906, 0.014351, 0.010166, -0.0010928, -0.031278, -0.11200, -0.32758", \
-                        "0.016394, 0.014847, 0.010683, -0.00054063, -0.030705, -0.11140, -0.32698", \
-                        "0.018083, 0.016520, 0.012342, 0.0011181, -0.029020, -0.10970, -0.32526", \
-                        "0.022786, 0.021158, 0.016860, 0.0055162, -0.024689, -0.10541, -0.32099", \
-                        "0.034253, 0.032609, 0.028227, 0.016611, -0.014004, -0.095060, -0.31080", \
-                        "0.060274, 0.058675, 0.054387, 0.042772, 0.011747, -0.070182, -0.28681");
+                    values ("0.014719, 0.013156, 0.0089558, -0.0023208, -0.032524, -0.11325, -0.32883", \
+                        "0.014823, 0.013261, 0.0090670, -0.0022012, -0.032399, -0.11312, -0.32870", \
+                        "0.015277, 0.013715, 0.0095251, -0.0017304, -0.031911, -0.11262, -0.32820", \
+                        "0.016865, 0.015279, 0.011052, -0.00024019, -0.030439, -0.11116, -0.32673", \
+                        "0.021352, 0.019711, 0.015361, 0.0038889, -0.026476, -0.10731, -0.32296", \
+                        "0.032235, 0.030579, 0.026149, 0.014377, -0.016543, -0.097862, -0.31384", \
+                        "0.056831, 0.055222, 0.050905, 0.039202, 0.0078150, -0.074779, -0.29192");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075004, 0.085545, 0.11307, 0.18432, 0.37009, 0.86188, 2.1725", \
-                        "0.079278, 0.089710, 0.11705, 0.18823, 0.37426, 0.86629, 2.1770", \
-                        "0.089381, 0.099619, 0.12665, 0.19766, 0.38400, 0.87654, 2.1876", \
-                        "0.10828, 0.11838, 0.14511, 0.21566, 0.40198, 0.89501, 2.2066", \
-                        "0.13999, 0.15038, 0.17754, 0.24872, 0.43540, 0.92905, 2.2414", \
-                        "0.19493, 0.20598, 0.23453, 0.30827, 0.49941, 0.99704, 2.3120", \
-                        "0.29418, 0.30668, 0.33837, 0.41790, 0.61856, 1.1322, 2.4609");
+                    values ("0.094240, 0.10581, 0.13614, 0.21541, 0.42367, 0.97655, 2.4511", \
+                        "0.098235, 0.10977, 0.14003, 0.21937, 0.42785, 0.98091, 2.4555", \
+                        "0.10780, 0.11923, 0.14932, 0.22867, 0.43752, 0.99104, 2.4659", \
+                        "0.12555, 0.13685, 0.16679, 0.24592, 0.45494, 1.0090, 2.4843", \
+                        "0.15544, 0.16698, 0.19732, 0.27704, 0.48657, 1.0413, 2.5174", \
+                        "0.20684, 0.21893, 0.25049, 0.33266, 0.54662, 1.1052, 2.5837", \
+                        "0.29877, 0.31217, 0.34667, 0.43431, 0.65744, 1.2316, 2.7227");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057728, 0.064102, 0.080045, 0.11943, 0.21767, 0.46426, 1.0845", \
-                        "0.062934, 0.069338, 0.085318, 0.12476, 0.22301, 0.46967, 1.0899", \
-                        "0.077884, 0.084339, 0.10042, 0.14003, 0.23845, 0.48513, 1.1054", \
-                        "0.11682, 0.12337, 0.13968, 0.17965, 0.27849, 0.52560, 1.1463", \
-                        "0.20411, 0.21264, 0.23198, 0.27368, 0.37335, 0.62133, 1.2431", \
-                        "0.37900, 0.39139, 0.41987, 0.47863, 0.58951, 0.83938, 1.4632", \
-                        "0.73619, 0.75396, 0.79493, 0.88092, 1.0435, 1.3312, 1.9594");
+                    values ("0.066576, 0.073080, 0.089736, 0.13172, 0.23687, 0.50100, 1.1655", \
+                        "0.071631, 0.078142, 0.094819, 0.13680, 0.24197, 0.50604, 1.1706", \
+                        "0.086192, 0.092718, 0.10942, 0.15144, 0.25662, 0.52073, 1.1852", \
+                        "0.12492, 0.13148, 0.14823, 0.19036, 0.29572, 0.56003, 1.2247", \
+                        "0.21405, 0.22211, 0.24095, 0.28409, 0.39003, 0.65496, 1.3205", \
+                        "0.39197, 0.40375, 0.43162, 0.49058, 0.60576, 0.87261, 1.5400", \
+                        "0.75011, 0.76727, 0.80814, 0.89506, 1.0619, 1.3635, 2.0360");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056094, 0.069237, 0.10441, 0.19839, 0.44949, 1.1200, 2.9106", \
-                        "0.056002, 0.069244, 0.10450, 0.19834, 0.44940, 1.1198, 2.9105", \
-                        "0.056102, 0.069205, 0.10450, 0.19853, 0.44941, 1.1200, 2.9105", \
-                        "0.056522, 0.069534, 0.10458, 0.19830, 0.44939, 1.1200, 2.9105", \
-                        "0.058000, 0.070942, 0.10573, 0.19951, 0.44950, 1.1199, 2.9106", \
-                        "0.060647, 0.073140, 0.10741, 0.20129, 0.45183, 1.1200, 2.9104", \
-                        "0.065248, 0.077442, 0.11135, 0.20445, 0.45524, 1.1250, 2.9108");
+                    values ("0.080250, 0.095076, 0.13445, 0.24017, 0.52187, 1.2744, 3.2844", \
+                        "0.080350, 0.095085, 0.13455, 0.24017, 0.52182, 1.2745, 3.2845", \
+                        "0.080337, 0.095108, 0.13459, 0.23999, 0.52189, 1.2745, 3.2845", \
+                        "0.080640, 0.095314, 0.13465, 0.24017, 0.52174, 1.2745, 3.2843", \
+                        "0.081982, 0.096710, 0.13587, 0.24096, 0.52195, 1.2745, 3.2843", \
+                        "0.083899, 0.098336, 0.13751, 0.24296, 0.52382, 1.2744, 3.2844", \
+                        "0.088101, 0.10266, 0.14165, 0.24623, 0.52738, 1.2788, 3.2846");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037893, 0.044378, 0.061193, 0.10375, 0.20711, 0.45263, 1.0468", \
-                        "0.037843, 0.044329, 0.061170, 0.10377, 0.20706, 0.45267, 1.0468", \
-                        "0.037822, 0.044333, 0.061207, 0.10383, 0.20717, 0.45266, 1.0468", \
-                        "0.040211, 0.046154, 0.062348, 0.10445, 0.20746, 0.45285, 1.0470", \
-                        "0.058404, 0.063370, 0.075756, 0.11081, 0.20905, 0.45336, 1.0473", \
-                        "0.095173, 0.10197, 0.11819, 0.15321, 0.23045, 0.45671, 1.0485", \
-                        "0.15343, 0.16283, 0.18570, 0.23431, 0.32770, 0.51182, 1.0553");
+                    values ("0.046583, 0.053481, 0.071335, 0.11639, 0.22593, 0.48987, 1.1366", \
+                        "0.046549, 0.053424, 0.071303, 0.11636, 0.22593, 0.48979, 1.1368", \
+                        "0.046577, 0.053441, 0.071300, 0.11631, 0.22589, 0.48984, 1.1368", \
+                        "0.048600, 0.055040, 0.072317, 0.11685, 0.22615, 0.48999, 1.1367", \
+                        "0.066070, 0.071117, 0.084775, 0.12303, 0.22810, 0.49096, 1.1375", \
+                        "0.10387, 0.11092, 0.12784, 0.16432, 0.24908, 0.49551, 1.1398", \
+                        "0.16221, 0.17183, 0.19528, 0.24595, 0.34592, 0.54949, 1.1495");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097589, 0.10935, 0.13987, 0.21847, 0.42312, 0.96465, 2.4082", \
-                        "0.10189, 0.11359, 0.14397, 0.22252, 0.42728, 0.96902, 2.4126", \
-                        "0.11306, 0.12457, 0.15464, 0.23300, 0.43820, 0.98049, 2.4244", \
-                        "0.13899, 0.15038, 0.18015, 0.25810, 0.46340, 1.0065, 2.4510", \
-                        "0.19073, 0.20235, 0.23248, 0.31072, 0.51601, 1.0596, 2.5051", \
-                        "0.29179, 0.30417, 0.33584, 0.41694, 0.62625, 1.1729, 2.6206", \
-                        "0.49580, 0.50956, 0.54427, 0.63130, 0.85143, 1.4142, 2.8742");
+                    values ("0.13085, 0.14458, 0.18058, 0.27475, 0.52289, 1.1825, 2.9424", \
+                        "0.13522, 0.14890, 0.18484, 0.27892, 0.52697, 1.1865, 2.9463", \
+                        "0.14692, 0.16048, 0.19617, 0.28988, 0.53759, 1.1969, 2.9565", \
+                        "0.17571, 0.18915, 0.22446, 0.31740, 0.56411, 1.2225, 2.9815", \
+                        "0.23635, 0.24998, 0.28545, 0.37809, 0.62332, 1.2793, 3.0362", \
+                        "0.35906, 0.37334, 0.41028, 0.50560, 0.75302, 1.4072, 3.1592", \
+                        "0.61321, 0.62880, 0.66859, 0.76955, 1.0274, 1.6927, 3.4435");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054510, 0.060742, 0.076514, 0.11589, 0.21425, 0.46102, 1.0815", \
-                        "0.060035, 0.066299, 0.082118, 0.12153, 0.21991, 0.46671, 1.0871", \
-                        "0.075641, 0.081980, 0.097913, 0.13748, 0.23597, 0.48275, 1.1033", \
-                        "0.11522, 0.12167, 0.13780, 0.17767, 0.27654, 0.52371, 1.1445", \
-                        "0.20263, 0.21111, 0.23044, 0.27199, 0.37159, 0.61960, 1.2413", \
-                        "0.37741, 0.38978, 0.41820, 0.47695, 0.58782, 0.83759, 1.4615", \
-                        "0.73435, 0.75210, 0.79308, 0.87896, 1.0415, 1.3293, 1.9575");
+                    values ("0.062646, 0.069031, 0.085473, 0.12713, 0.23194, 0.49569, 1.1599", \
+                        "0.068238, 0.074638, 0.091089, 0.13276, 0.23755, 0.50130, 1.1655", \
+                        "0.084002, 0.090435, 0.10696, 0.14870, 0.25354, 0.51728, 1.1815", \
+                        "0.12385, 0.13038, 0.14710, 0.18909, 0.29422, 0.55827, 1.2228", \
+                        "0.21339, 0.22147, 0.24041, 0.28371, 0.38975, 0.65461, 1.3200", \
+                        "0.39124, 0.40311, 0.43115, 0.49052, 0.60627, 0.87373, 1.5414", \
+                        "0.74887, 0.76611, 0.80703, 0.89452, 1.0628, 1.3659, 2.0399");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062361, 0.075563, 0.11136, 0.20712, 0.46327, 1.1480, 2.9769", \
-                        "0.062380, 0.075707, 0.11125, 0.20708, 0.46318, 1.1480, 2.9769", \
-                        "0.062331, 0.075595, 0.11134, 0.20713, 0.46315, 1.1479, 2.9769", \
-                        "0.062589, 0.075706, 0.11134, 0.20708, 0.46332, 1.1480, 2.9767", \
-                        "0.063980, 0.076919, 0.11231, 0.20750, 0.46333, 1.1480, 2.9771", \
-                        "0.066352, 0.079156, 0.11406, 0.20899, 0.46419, 1.1481, 2.9771", \
-                        "0.069472, 0.082133, 0.11660, 0.21129, 0.46713, 1.1506, 2.9773");
+                    values ("0.090753, 0.10607, 0.14656, 0.25595, 0.54813, 1.3296, 3.4168", \
+                        "0.090805, 0.10608, 0.14675, 0.25588, 0.54815, 1.3296, 3.4170", \
+                        "0.090831, 0.10601, 0.14673, 0.25590, 0.54821, 1.3295, 3.4169", \
+                        "0.090950, 0.10609, 0.14673, 0.25596, 0.54816, 1.3295, 3.4168", \
+                        "0.091986, 0.10695, 0.14740, 0.25599, 0.54825, 1.3297, 3.4169", \
+                        "0.093837, 0.10878, 0.14913, 0.25770, 0.54867, 1.3296, 3.4169", \
+                        "0.096159, 0.11115, 0.15146, 0.25983, 0.55186, 1.3308, 3.4169");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036430, 0.043102, 0.060353, 0.10347, 0.20707, 0.45258, 1.0468", \
-                        "0.036460, 0.043120, 0.060361, 0.10349, 0.20710, 0.45264, 1.0467", \
-                        "0.036703, 0.043307, 0.060483, 0.10357, 0.20713, 0.45260, 1.0468", \
-                        "0.039713, 0.045656, 0.061757, 0.10412, 0.20738, 0.45277, 1.0469", \
-                        "0.058423, 0.063442, 0.075776, 0.11078, 0.20890, 0.45333, 1.0472", \
-                        "0.094917, 0.10215, 0.11831, 0.15359, 0.23073, 0.45663, 1.0485", \
-                        "0.15316, 0.16293, 0.18600, 0.23448, 0.32798, 0.51202, 1.0554");
+                    values ("0.045875, 0.052801, 0.070749, 0.11586, 0.22550, 0.48952, 1.1365", \
+                        "0.045878, 0.052795, 0.070738, 0.11585, 0.22549, 0.48953, 1.1365", \
+                        "0.046024, 0.052934, 0.070831, 0.11590, 0.22552, 0.48946, 1.1364", \
+                        "0.048349, 0.054711, 0.071982, 0.11652, 0.22586, 0.48975, 1.1366", \
+                        "0.065658, 0.070781, 0.084215, 0.12258, 0.22780, 0.49070, 1.1374", \
+                        "0.10355, 0.11066, 0.12738, 0.16360, 0.24807, 0.49517, 1.1396", \
+                        "0.16242, 0.17204, 0.19497, 0.24528, 0.34421, 0.54758, 1.1488");
                 }
             }
         }

@@ -61,7 +61,7 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
             when : "!CIN&H";
         }
         leakage_power () {
-            value : 0.0089670;
+            value : 0.0089671;
             when : "CIN&!H";
         }
         leakage_power () {
@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0076689;
-            rise_capacitance : 0.0050488;
-            fall_capacitance : 0.010289;
+            capacitance : 0.0080633;
+            rise_capacitance : 0.0054036;
+            fall_capacitance : 0.010723;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010018;
-            rise_capacitance : 0.0010017;
-            fall_capacitance : 0.0010019;
+            capacitance : 0.0011213;
+            rise_capacitance : 0.0011212;
+            fall_capacitance : 0.0011215;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00095153;
-            rise_capacitance : 0.00095245;
-            fall_capacitance : 0.00095061;
+            capacitance : 0.0010934;
+            rise_capacitance : 0.0010938;
+            fall_capacitance : 0.0010931;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.030315;
+            max_capacitance : 0.029685;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30090, 0.32978, 0.40500, 0.59687, 1.0908, 2.3972, 5.8835", \
-                        "0.30585, 0.33475, 0.40998, 0.60217, 1.0964, 2.4027, 5.8887", \
-                        "0.31768, 0.34648, 0.42143, 0.61366, 1.1088, 2.4153, 5.9011", \
-                        "0.34342, 0.37163, 0.44528, 0.63657, 1.1336, 2.4422, 5.9286", \
-                        "0.40165, 0.42944, 0.50230, 0.69284, 1.1918, 2.5046, 5.9931", \
-                        "0.54664, 0.57459, 0.64710, 0.83637, 1.3348, 2.6513, 6.1440", \
-                        "0.98562, 1.0277, 1.1231, 1.3150, 1.7648, 2.9825, 6.4837");
+                    values ("0.34459, 0.37407, 0.45101, 0.65261, 1.1932, 2.6521, 6.5649", \
+                        "0.34985, 0.37936, 0.45648, 0.65849, 1.1992, 2.6580, 6.5706", \
+                        "0.36200, 0.39157, 0.46895, 0.67170, 1.2130, 2.6714, 6.5834", \
+                        "0.38641, 0.41598, 0.49367, 0.69779, 1.2409, 2.6993, 6.6104", \
+                        "0.44032, 0.47030, 0.54912, 0.75587, 1.3025, 2.7625, 6.6727", \
+                        "0.59327, 0.61924, 0.68836, 0.89687, 1.4466, 2.9094, 6.8195", \
+                        "1.0703, 1.1075, 1.1947, 1.3855, 1.8663, 3.2372, 7.1507");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.52916, 0.57963, 0.70000, 0.97609, 1.6004, 2.9996, 6.1472", \
-                        "0.53457, 0.58518, 0.70567, 0.98179, 1.6059, 3.0050, 6.1525", \
-                        "0.54874, 0.59949, 0.72031, 0.99657, 1.6203, 3.0190, 6.1665", \
-                        "0.58396, 0.63490, 0.75631, 1.0331, 1.6565, 3.0549, 6.2021", \
-                        "0.66795, 0.71884, 0.84091, 1.1194, 1.7437, 3.1415, 6.2882", \
-                        "0.85238, 0.90337, 1.0265, 1.3081, 1.9354, 3.3338, 6.4801", \
-                        "1.2017, 1.2542, 1.3813, 1.6685, 2.3039, 3.7095, 6.8607");
+                    values ("0.52175, 0.56549, 0.67480, 0.93659, 1.5399, 2.9056, 6.0048", \
+                        "0.52817, 0.57190, 0.68127, 0.94299, 1.5461, 2.9117, 6.0108", \
+                        "0.54411, 0.58801, 0.69745, 0.95902, 1.5618, 2.9272, 6.0261", \
+                        "0.58161, 0.62572, 0.73552, 0.99715, 1.5995, 2.9644, 6.0631", \
+                        "0.66799, 0.71251, 0.82308, 1.0855, 1.6876, 3.0518, 6.1499", \
+                        "0.85665, 0.90162, 1.0133, 1.2774, 1.8807, 3.2444, 6.3420", \
+                        "1.2112, 1.2565, 1.3696, 1.6358, 2.2415, 3.6068, 6.7045");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13934, 0.16867, 0.24714, 0.45809, 1.0238, 2.5361, 6.5755", \
-                        "0.13964, 0.16864, 0.24718, 0.45806, 1.0237, 2.5361, 6.5755", \
-                        "0.13931, 0.16863, 0.24713, 0.45812, 1.0238, 2.5361, 6.5754", \
-                        "0.13957, 0.16848, 0.24725, 0.45815, 1.0238, 2.5361, 6.5755", \
-                        "0.13966, 0.16863, 0.24722, 0.45823, 1.0238, 2.5361, 6.5756", \
-                        "0.14154, 0.16987, 0.24796, 0.45834, 1.0237, 2.5362, 6.5755", \
-                        "0.21205, 0.23993, 0.30256, 0.46810, 1.0245, 2.5362, 6.5755");
+                    values ("0.18562, 0.21685, 0.30128, 0.52811, 1.1361, 2.7612, 7.1021", \
+                        "0.18546, 0.21698, 0.30127, 0.52813, 1.1361, 2.7612, 7.1021", \
+                        "0.18553, 0.21687, 0.30138, 0.52816, 1.1360, 2.7612, 7.1020", \
+                        "0.18547, 0.21712, 0.30138, 0.52808, 1.1360, 2.7613, 7.1021", \
+                        "0.18561, 0.21707, 0.30137, 0.52820, 1.1360, 2.7613, 7.1021", \
+                        "0.18651, 0.21798, 0.30200, 0.52817, 1.1360, 2.7612, 7.1021", \
+                        "0.23999, 0.26640, 0.33046, 0.53030, 1.1362, 2.7612, 7.1021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34461, 0.39301, 0.51007, 0.77647, 1.3545, 2.5867, 5.2363", \
-                        "0.34480, 0.39334, 0.51025, 0.77650, 1.3546, 2.5868, 5.2362", \
-                        "0.34572, 0.39359, 0.51049, 0.77671, 1.3547, 2.5868, 5.2361", \
-                        "0.34664, 0.39460, 0.51105, 0.77705, 1.3549, 2.5870, 5.2363", \
-                        "0.34542, 0.39253, 0.50962, 0.77619, 1.3544, 2.5867, 5.2362", \
-                        "0.40286, 0.43242, 0.52218, 0.77580, 1.3541, 2.5865, 5.2359", \
-                        "0.46216, 0.51384, 0.62331, 0.83925, 1.3582, 2.5890, 5.2377");
+                    values ("0.35631, 0.39808, 0.50174, 0.74423, 1.2846, 2.4627, 5.0446", \
+                        "0.35621, 0.39801, 0.50162, 0.74407, 1.2845, 2.4627, 5.0445", \
+                        "0.35598, 0.39803, 0.50147, 0.74394, 1.2844, 2.4626, 5.0446", \
+                        "0.35570, 0.39769, 0.50120, 0.74366, 1.2843, 2.4625, 5.0445", \
+                        "0.35577, 0.39733, 0.50097, 0.74326, 1.2840, 2.4624, 5.0444", \
+                        "0.39399, 0.43268, 0.52976, 0.76008, 1.2916, 2.4663, 5.0467", \
+                        "0.44983, 0.49145, 0.59659, 0.84115, 1.3554, 2.4972, 5.0649");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022214, 0.024020, 0.028769, 0.041871, 0.075575, 0.16357, 0.38570", \
-                        "0.022102, 0.023839, 0.028580, 0.041847, 0.075558, 0.16355, 0.38568", \
-                        "0.022244, 0.023980, 0.028545, 0.041670, 0.075491, 0.16352, 0.38572", \
-                        "0.023195, 0.024879, 0.029378, 0.041358, 0.075385, 0.16367, 0.38608", \
-                        "0.026541, 0.028218, 0.032714, 0.044608, 0.076468, 0.16526, 0.38824", \
-                        "0.034043, 0.036024, 0.041014, 0.053471, 0.085361, 0.17090, 0.39517", \
-                        "0.048663, 0.051309, 0.057762, 0.072750, 0.10703, 0.19152, 0.41219");
+                    values ("0.025954, 0.027773, 0.032512, 0.044653, 0.076170, 0.16304, 0.38218", \
+                        "0.025781, 0.027584, 0.032288, 0.044434, 0.076017, 0.16307, 0.38223", \
+                        "0.025784, 0.027548, 0.032189, 0.044304, 0.075958, 0.16314, 0.38235", \
+                        "0.026538, 0.028266, 0.032845, 0.044887, 0.076567, 0.16346, 0.38284", \
+                        "0.029673, 0.031380, 0.035915, 0.047895, 0.079530, 0.16518, 0.38505", \
+                        "0.037506, 0.039358, 0.044128, 0.056356, 0.088137, 0.17074, 0.39184", \
+                        "0.053019, 0.055382, 0.061265, 0.075322, 0.10874, 0.19238, 0.40848");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018766, 0.017748, 0.014991, 0.0073936, -0.012962, -0.067349, -0.21250", \
-                        "0.018624, 0.017575, 0.014873, 0.0072933, -0.013130, -0.067468, -0.21262", \
-                        "0.018420, 0.017445, 0.014716, 0.0071506, -0.013253, -0.067642, -0.21280", \
-                        "0.018225, 0.017244, 0.014516, 0.0069595, -0.013424, -0.067818, -0.21299", \
-                        "0.018044, 0.017056, 0.014329, 0.0068111, -0.013548, -0.067947, -0.21313", \
-                        "0.017850, 0.016854, 0.014125, 0.0066546, -0.013628, -0.068022, -0.21321", \
-                        "0.017714, 0.016705, 0.013964, 0.0065099, -0.013694, -0.068011, -0.21320");
+                    values ("0.017922, 0.016833, 0.013929, 0.0062189, -0.014223, -0.068632, -0.21380", \
+                        "0.017858, 0.016769, 0.013869, 0.0061586, -0.014286, -0.068697, -0.21386", \
+                        "0.017796, 0.016711, 0.013815, 0.0061066, -0.014346, -0.068764, -0.21393", \
+                        "0.017738, 0.016665, 0.013781, 0.0060767, -0.014384, -0.068816, -0.21400", \
+                        "0.017675, 0.016609, 0.013743, 0.0060688, -0.014393, -0.068832, -0.21403", \
+                        "0.017604, 0.016545, 0.013700, 0.0060698, -0.014351, -0.068818, -0.21402", \
+                        "0.017571, 0.016506, 0.013672, 0.0060704, -0.014294, -0.068724, -0.21396");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30090, 0.32978, 0.40500, 0.59687, 1.0908, 2.3972, 5.8835", \
-                        "0.30585, 0.33475, 0.40998, 0.60217, 1.0964, 2.4027, 5.8887", \
-                        "0.31768, 0.34648, 0.42143, 0.61366, 1.1088, 2.4153, 5.9011", \
-                        "0.34342, 0.37163, 0.44528, 0.63657, 1.1336, 2.4422, 5.9286", \
-                        "0.40165, 0.42944, 0.50230, 0.69284, 1.1918, 2.5046, 5.9931", \
-                        "0.54664, 0.57459, 0.64710, 0.83637, 1.3348, 2.6513, 6.1440", \
-                        "0.85006, 0.88003, 0.95666, 1.1526, 1.6589, 2.9825, 6.4837");
+                    values ("0.34459, 0.37407, 0.45101, 0.65261, 1.1932, 2.6521, 6.5649", \
+                        "0.34985, 0.37936, 0.45648, 0.65849, 1.1992, 2.6580, 6.5706", \
+                        "0.36200, 0.39157, 0.46895, 0.67170, 1.2130, 2.6714, 6.5834", \
+                        "0.38641, 0.41598, 0.49367, 0.69779, 1.2409, 2.6993, 6.6104", \
+                        "0.44032, 0.47030, 0.54912, 0.75587, 1.3025, 2.7625, 6.6727", \
+                        "0.57834, 0.60869, 0.68836, 0.89687, 1.4466, 2.9094, 6.8195", \
+                        "0.87236, 0.90497, 0.98925, 1.2056, 1.7661, 3.2372, 7.1507");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.52916, 0.57963, 0.70000, 0.97609, 1.6004, 2.9996, 6.1472", \
-                        "0.53457, 0.58518, 0.70567, 0.98179, 1.6059, 3.0050, 6.1525", \
-                        "0.54874, 0.59949, 0.72031, 0.99657, 1.6203, 3.0190, 6.1665", \
-                        "0.58396, 0.63490, 0.75631, 1.0331, 1.6565, 3.0549, 6.2021", \
-                        "0.66795, 0.71884, 0.84091, 1.1194, 1.7437, 3.1415, 6.2882", \
-                        "0.85238, 0.90337, 1.0265, 1.3081, 1.9354, 3.3338, 6.4801", \
-                        "1.2017, 1.2542, 1.3813, 1.6685, 2.3039, 3.7095, 6.8607");
+                    values ("0.52175, 0.56549, 0.67480, 0.93659, 1.5399, 2.9056, 6.0048", \
+                        "0.52817, 0.57190, 0.68127, 0.94299, 1.5461, 2.9117, 6.0108", \
+                        "0.54411, 0.58801, 0.69745, 0.95902, 1.5618, 2.9272, 6.0261", \
+                        "0.58161, 0.62572, 0.73552, 0.99715, 1.5995, 2.9644, 6.0631", \
+                        "0.66799, 0.71251, 0.82308, 1.0855, 1.6876, 3.0518, 6.1499", \
+                        "0.85665, 0.90162, 1.0133, 1.2774, 1.8807, 3.2444, 6.3420", \
+                        "1.2112, 1.2565, 1.3696, 1.6358, 2.2415, 3.6068, 6.7045");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13934, 0.16867, 0.24714, 0.45809, 1.0238, 2.5361, 6.5755", \
-                        "0.13964, 0.16864, 0.24718, 0.45806, 1.0237, 2.5361, 6.5755", \
-                        "0.13931, 0.16863, 0.24713, 0.45812, 1.0238, 2.5361, 6.5754", \
-                        "0.13957, 0.16848, 0.24725, 0.45815, 1.0238, 2.5361, 6.5755", \
-                        "0.13966, 0.16863, 0.24722, 0.45823, 1.0238, 2.5361, 6.5756", \
-                        "0.14154, 0.16987, 0.24796, 0.45834, 1.0237, 2.5362, 6.5755", \
-                        "0.14725, 0.17565, 0.25240, 0.46145, 1.0245, 2.5362, 6.5755");
+                    values ("0.18562, 0.21685, 0.30128, 0.52811, 1.1361, 2.7612, 7.1021", \
+                        "0.18546, 0.21698, 0.30127, 0.52813, 1.1361, 2.7612, 7.1021", \
+                        "0.18553, 0.21687, 0.30138, 0.52816, 1.1360, 2.7612, 7.1020", \
+                        "0.18547, 0.21712, 0.30138, 0.52808, 1.1360, 2.7613, 7.1021", \
+                        "0.18561, 0.21707, 0.30137, 0.52820, 1.1360, 2.7613, 7.1021", \
+                        "0.18651, 0.21798, 0.30200, 0.52817, 1.1360, 2.7612, 7.1021", \
+                        "0.19153, 0.22225, 0.30547, 0.53030, 1.1362, 2.7612, 7.1021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34460, 0.39268, 0.50954, 0.77604, 1.3544, 2.5867, 5.2363", \
-                        "0.34480, 0.39276, 0.50952, 0.77592, 1.3543, 2.5868, 5.2362", \
-                        "0.34467, 0.39274, 0.50949, 0.77596, 1.3543, 2.5867, 5.2361", \
-                        "0.34460, 0.39267, 0.50945, 0.77584, 1.3542, 2.5867, 5.2362", \
-                        "0.34460, 0.39253, 0.50962, 0.77577, 1.3541, 2.5866, 5.2362", \
-                        "0.34404, 0.39255, 0.50939, 0.77580, 1.3541, 2.5865, 5.2359", \
-                        "0.34955, 0.39899, 0.51759, 0.78389, 1.3582, 2.5890, 5.2377");
+                    values ("0.35631, 0.39808, 0.50174, 0.74423, 1.2846, 2.4627, 5.0446", \
+                        "0.35621, 0.39801, 0.50162, 0.74407, 1.2845, 2.4627, 5.0445", \
+                        "0.35598, 0.39803, 0.50147, 0.74394, 1.2844, 2.4626, 5.0446", \
+                        "0.35570, 0.39769, 0.50120, 0.74366, 1.2843, 2.4625, 5.0445", \
+                        "0.35577, 0.39733, 0.50097, 0.74326, 1.2840, 2.4624, 5.0444", \
+                        "0.35646, 0.39787, 0.50122, 0.74323, 1.2839, 2.4623, 5.0444", \
+                        "0.35862, 0.40007, 0.50300, 0.74487, 1.2847, 2.4627, 5.0446");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16679, 0.19180, 0.25740, 0.42693, 0.86838, 2.0365, 5.1496", \
-                        "0.17289, 0.19755, 0.26254, 0.43179, 0.87373, 2.0425, 5.1559", \
-                        "0.18794, 0.21223, 0.27644, 0.44489, 0.88715, 2.0569, 5.1711", \
-                        "0.22490, 0.24874, 0.31223, 0.47988, 0.92202, 2.0928, 5.2082", \
-                        "0.31833, 0.34197, 0.40499, 0.57192, 1.0136, 2.1848, 5.3015", \
-                        "0.53844, 0.56364, 0.62807, 0.79623, 1.2385, 2.4102, 5.5280", \
-                        "0.98562, 1.0277, 1.1231, 1.3150, 1.7648, 2.9402, 6.0599");
+                    values ("0.22546, 0.25202, 0.32176, 0.50294, 0.97707, 2.2335, 5.5828", \
+                        "0.23073, 0.25714, 0.32655, 0.50770, 0.98234, 2.2393, 5.5889", \
+                        "0.24460, 0.27069, 0.33949, 0.52020, 0.99537, 2.2533, 5.6036", \
+                        "0.28020, 0.30596, 0.37412, 0.55405, 1.0293, 2.2886, 5.6401", \
+                        "0.37225, 0.39775, 0.46540, 0.64464, 1.1193, 2.3791, 5.7322", \
+                        "0.59327, 0.61924, 0.68764, 0.86739, 1.3422, 2.6022, 5.9564", \
+                        "1.0703, 1.1075, 1.1947, 1.3855, 1.8663, 3.1294, 6.4853");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.39185, 0.44364, 0.56757, 0.85056, 1.4820, 2.8863, 6.0372", \
-                        "0.38903, 0.44118, 0.56563, 0.84900, 1.4806, 2.8849, 6.0359", \
-                        "0.38462, 0.43746, 0.56295, 0.84738, 1.4797, 2.8845, 6.0357", \
-                        "0.37894, 0.43256, 0.55967, 0.84633, 1.4804, 2.8862, 6.0379", \
-                        "0.37634, 0.42981, 0.55767, 0.84647, 1.4826, 2.8893, 6.0414", \
-                        "0.39256, 0.44906, 0.57522, 0.85935, 1.4944, 2.8993, 6.0483", \
-                        "0.36807, 0.43758, 0.59266, 0.91282, 1.5436, 2.9376, 6.0765");
+                    values ("0.43619, 0.48082, 0.59110, 0.85229, 1.4522, 2.8128, 5.9064", \
+                        "0.43358, 0.47810, 0.58816, 0.84913, 1.4489, 2.8093, 5.9029", \
+                        "0.43065, 0.47510, 0.58515, 0.84614, 1.4459, 2.8062, 5.8996", \
+                        "0.43030, 0.47507, 0.58588, 0.84806, 1.4488, 2.8098, 5.9035", \
+                        "0.43637, 0.48186, 0.59445, 0.85977, 1.4641, 2.8280, 5.9242", \
+                        "0.44624, 0.49606, 0.61472, 0.88711, 1.5000, 2.8721, 5.9755", \
+                        "0.41908, 0.47500, 0.61095, 0.91864, 1.5680, 2.9628, 6.0857");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12273, 0.15282, 0.23215, 0.44210, 1.0007, 2.4928, 6.4775", \
-                        "0.12282, 0.15282, 0.23220, 0.44206, 1.0007, 2.4928, 6.4775", \
-                        "0.12288, 0.15284, 0.23228, 0.44208, 1.0007, 2.4928, 6.4775", \
-                        "0.12292, 0.15285, 0.23231, 0.44204, 1.0007, 2.4928, 6.4774", \
-                        "0.12324, 0.15323, 0.23233, 0.44205, 1.0008, 2.4928, 6.4775", \
-                        "0.14069, 0.16571, 0.23646, 0.44203, 1.0009, 2.4929, 6.4774", \
-                        "0.21205, 0.23993, 0.30256, 0.46810, 1.0009, 2.4930, 6.4776");
+                    values ("0.17108, 0.20227, 0.28538, 0.50881, 1.1061, 2.7015, 6.9619", \
+                        "0.17108, 0.20226, 0.28546, 0.50888, 1.1062, 2.7015, 6.9619", \
+                        "0.17128, 0.20224, 0.28552, 0.50892, 1.1062, 2.7016, 6.9619", \
+                        "0.17133, 0.20229, 0.28556, 0.50886, 1.1062, 2.7015, 6.9619", \
+                        "0.17122, 0.20229, 0.28554, 0.50895, 1.1062, 2.7016, 6.9620", \
+                        "0.17631, 0.20479, 0.28572, 0.50901, 1.1062, 2.7016, 6.9619", \
+                        "0.23999, 0.26640, 0.33046, 0.52250, 1.1062, 2.7017, 6.9620");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34461, 0.39301, 0.51007, 0.77647, 1.3545, 2.5867, 5.2361", \
-                        "0.34479, 0.39334, 0.51025, 0.77650, 1.3546, 2.5867, 5.2362", \
-                        "0.34572, 0.39359, 0.51049, 0.77671, 1.3547, 2.5868, 5.2361", \
-                        "0.34664, 0.39460, 0.51105, 0.77705, 1.3549, 2.5870, 5.2363", \
-                        "0.34542, 0.39085, 0.50905, 0.77619, 1.3544, 2.5867, 5.2360", \
-                        "0.40286, 0.43242, 0.52218, 0.76810, 1.3476, 2.5830, 5.2337", \
-                        "0.46216, 0.51384, 0.62331, 0.83925, 1.3508, 2.5627, 5.2231");
+                    values ("0.34867, 0.39025, 0.49386, 0.73664, 1.2781, 2.4575, 5.0405", \
+                        "0.34844, 0.39008, 0.49362, 0.73652, 1.2779, 2.4574, 5.0406", \
+                        "0.34834, 0.38985, 0.49341, 0.73626, 1.2777, 2.4573, 5.0403", \
+                        "0.34845, 0.38991, 0.49377, 0.73645, 1.2779, 2.4574, 5.0405", \
+                        "0.35264, 0.39426, 0.49751, 0.73950, 1.2803, 2.4590, 5.0418", \
+                        "0.39399, 0.43268, 0.52976, 0.76008, 1.2916, 2.4663, 5.0467", \
+                        "0.44983, 0.49145, 0.59659, 0.84115, 1.3554, 2.4972, 5.0649");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.27003, 0.29783, 0.36998, 0.55617, 1.0466, 2.3527, 5.8395", \
-                        "0.27507, 0.30293, 0.37501, 0.56137, 1.0519, 2.3580, 5.8448", \
-                        "0.28715, 0.31477, 0.38666, 0.57337, 1.0646, 2.3711, 5.8581", \
-                        "0.31700, 0.34429, 0.41584, 0.60324, 1.0963, 2.4043, 5.8919", \
-                        "0.39608, 0.42326, 0.49459, 0.68196, 1.1763, 2.4864, 5.9753", \
-                        "0.57826, 0.60571, 0.67725, 0.86434, 1.3585, 2.6700, 6.1607", \
-                        "0.95764, 0.98700, 1.0627, 1.2568, 1.7589, 3.0764, 6.5717");
+                    values ("0.31833, 0.34874, 0.42873, 0.63755, 1.1889, 2.6569, 6.5746", \
+                        "0.32347, 0.35404, 0.43400, 0.64286, 1.1942, 2.6620, 6.5797", \
+                        "0.33610, 0.36651, 0.44633, 0.65524, 1.2067, 2.6744, 6.5920", \
+                        "0.36745, 0.39756, 0.47696, 0.68581, 1.2377, 2.7057, 6.6233", \
+                        "0.44917, 0.47906, 0.55795, 0.76599, 1.3175, 2.7857, 6.7031", \
+                        "0.63855, 0.66867, 0.74767, 0.95517, 1.5050, 2.9714, 6.8875", \
+                        "1.0374, 1.0694, 1.1526, 1.3670, 1.9226, 3.3896, 7.3027");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.42240, 0.47218, 0.59285, 0.87212, 1.5003, 2.9020, 6.0511", \
-                        "0.42760, 0.47748, 0.59828, 0.87773, 1.5060, 2.9078, 6.0569", \
-                        "0.44147, 0.49153, 0.61272, 0.89268, 1.5213, 2.9233, 6.0724", \
-                        "0.48018, 0.53070, 0.65290, 0.93421, 1.5638, 2.9662, 6.1155", \
-                        "0.58460, 0.63576, 0.75964, 1.0434, 1.6751, 3.0784, 6.2283", \
-                        "0.84638, 0.89784, 1.0228, 1.3092, 1.9446, 3.3507, 6.5013", \
-                        "1.4636, 1.5155, 1.6413, 1.9303, 2.5708, 3.9829, 7.1381");
+                    values ("0.44145, 0.48615, 0.59708, 0.86017, 1.4631, 2.8268, 5.9234", \
+                        "0.44654, 0.49127, 0.60224, 0.86543, 1.4684, 2.8321, 5.9287", \
+                        "0.45980, 0.50461, 0.61579, 0.87930, 1.4825, 2.8463, 5.9430", \
+                        "0.49750, 0.54247, 0.65414, 0.91826, 1.5219, 2.8860, 5.9827", \
+                        "0.60283, 0.64797, 0.76012, 1.0252, 1.6298, 2.9943, 6.0908", \
+                        "0.86788, 0.91317, 1.0257, 1.2920, 1.8982, 3.2641, 6.3613", \
+                        "1.4891, 1.5350, 1.6487, 1.9171, 2.5267, 3.8964, 6.9969");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13942, 0.16870, 0.24719, 0.45799, 1.0238, 2.5361, 6.5754", \
-                        "0.13911, 0.16859, 0.24708, 0.45814, 1.0238, 2.5361, 6.5755", \
-                        "0.13941, 0.16860, 0.24704, 0.45814, 1.0238, 2.5361, 6.5755", \
-                        "0.13931, 0.16856, 0.24723, 0.45804, 1.0238, 2.5361, 6.5755", \
-                        "0.13945, 0.16859, 0.24716, 0.45808, 1.0239, 2.5362, 6.5754", \
-                        "0.14079, 0.16937, 0.24741, 0.45834, 1.0238, 2.5362, 6.5756", \
-                        "0.14448, 0.17271, 0.25066, 0.46052, 1.0240, 2.5363, 6.5756");
+                    values ("0.18556, 0.21690, 0.30143, 0.52812, 1.1360, 2.7612, 7.1021", \
+                        "0.18560, 0.21686, 0.30144, 0.52814, 1.1360, 2.7612, 7.1021", \
+                        "0.18545, 0.21704, 0.30124, 0.52806, 1.1360, 2.7612, 7.1020", \
+                        "0.18547, 0.21710, 0.30130, 0.52821, 1.1361, 2.7612, 7.1021", \
+                        "0.18576, 0.21710, 0.30156, 0.52820, 1.1361, 2.7612, 7.1021", \
+                        "0.18627, 0.21751, 0.30154, 0.52824, 1.1361, 2.7612, 7.1022", \
+                        "0.18978, 0.22080, 0.30471, 0.52989, 1.1361, 2.7614, 7.1021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34547, 0.39367, 0.51045, 0.77680, 1.3550, 2.5871, 5.2363", \
-                        "0.34537, 0.39351, 0.51051, 0.77687, 1.3550, 2.5872, 5.2366", \
-                        "0.34538, 0.39344, 0.51054, 0.77691, 1.3550, 2.5871, 5.2365", \
-                        "0.34555, 0.39368, 0.51080, 0.77705, 1.3551, 2.5873, 5.2366", \
-                        "0.34596, 0.39446, 0.51118, 0.77730, 1.3552, 2.5873, 5.2366", \
-                        "0.34707, 0.39526, 0.51222, 0.77806, 1.3556, 2.5874, 5.2366", \
-                        "0.35378, 0.40064, 0.51606, 0.78082, 1.3575, 2.5886, 5.2373");
+                    values ("0.35282, 0.39446, 0.49791, 0.74036, 1.2814, 2.4602, 5.0428", \
+                        "0.35282, 0.39456, 0.49787, 0.74045, 1.2814, 2.4602, 5.0428", \
+                        "0.35280, 0.39449, 0.49794, 0.74049, 1.2814, 2.4602, 5.0427", \
+                        "0.35294, 0.39475, 0.49809, 0.74053, 1.2813, 2.4602, 5.0427", \
+                        "0.35358, 0.39504, 0.49859, 0.74085, 1.2814, 2.4602, 5.0428", \
+                        "0.35491, 0.39632, 0.49978, 0.74169, 1.2822, 2.4605, 5.0429", \
+                        "0.36369, 0.40428, 0.50631, 0.74657, 1.2855, 2.4628, 5.0444");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021129, 0.023014, 0.027931, 0.040581, 0.073972, 0.16206, 0.38449", \
-                        "0.021149, 0.023039, 0.027951, 0.040619, 0.074024, 0.16211, 0.38458", \
-                        "0.021261, 0.023134, 0.028030, 0.040749, 0.074230, 0.16237, 0.38492", \
-                        "0.021867, 0.023707, 0.028585, 0.041397, 0.075086, 0.16341, 0.38615", \
-                        "0.024705, 0.026548, 0.031419, 0.044267, 0.078122, 0.16671, 0.38986", \
-                        "0.032311, 0.034210, 0.039129, 0.051989, 0.085864, 0.17474, 0.39880", \
-                        "0.048282, 0.050298, 0.055489, 0.068784, 0.10327, 0.19294, 0.41897");
+                    values ("0.021971, 0.023884, 0.028923, 0.042044, 0.076623, 0.16637, 0.38581", \
+                        "0.022000, 0.023928, 0.028964, 0.042088, 0.076661, 0.16641, 0.38589", \
+                        "0.022162, 0.024075, 0.029102, 0.042233, 0.076818, 0.16659, 0.38617", \
+                        "0.022838, 0.024727, 0.029721, 0.042860, 0.077495, 0.16735, 0.38715", \
+                        "0.025553, 0.027425, 0.032380, 0.045465, 0.080098, 0.17009, 0.39030", \
+                        "0.032736, 0.034637, 0.039617, 0.052677, 0.087190, 0.17729, 0.39840", \
+                        "0.047961, 0.049950, 0.055169, 0.068623, 0.10355, 0.19415, 0.41721");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010395, 0.0093700, 0.0065895, -0.00097195, -0.021285, -0.075616, -0.22075", \
-                        "0.010349, 0.0093228, 0.0065431, -0.0010130, -0.021327, -0.075657, -0.22078", \
-                        "0.010283, 0.0092601, 0.0064817, -0.0010647, -0.021370, -0.075694, -0.22082", \
-                        "0.010191, 0.0091729, 0.0064100, -0.0011125, -0.021395, -0.075706, -0.22083", \
-                        "0.010123, 0.0091071, 0.0063499, -0.0011404, -0.021372, -0.075646, -0.22074", \
-                        "0.010273, 0.0092450, 0.0064700, -0.0010075, -0.021195, -0.075430, -0.22048", \
-                        "0.011001, 0.0099455, 0.0071346, -0.00039032, -0.020577, -0.074754, -0.21978");
+                    values ("0.0097188, 0.0086729, 0.0058653, -0.0017120, -0.022035, -0.076369, -0.22150", \
+                        "0.0096749, 0.0086344, 0.0058225, -0.0017553, -0.022071, -0.076403, -0.22153", \
+                        "0.0096127, 0.0085698, 0.0057613, -0.0018076, -0.022119, -0.076448, -0.22158", \
+                        "0.0095372, 0.0084996, 0.0056995, -0.0018585, -0.022157, -0.076476, -0.22160", \
+                        "0.0095223, 0.0084808, 0.0056828, -0.0018608, -0.022133, -0.076431, -0.22154", \
+                        "0.0097398, 0.0086881, 0.0058795, -0.0016659, -0.021926, -0.076211, -0.22129", \
+                        "0.010483, 0.0094266, 0.0065959, -0.00097667, -0.021251, -0.075516, -0.22061");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18566, 0.21026, 0.27438, 0.44114, 0.87996, 2.0466, 5.1590", \
-                        "0.19085, 0.21537, 0.27934, 0.44618, 0.88523, 2.0520, 5.1646", \
-                        "0.20315, 0.22743, 0.29122, 0.45821, 0.89790, 2.0653, 5.1782", \
-                        "0.23425, 0.25826, 0.32172, 0.48885, 0.92940, 2.0978, 5.2114", \
-                        "0.30364, 0.32735, 0.39006, 0.55650, 0.99712, 2.1663, 5.2808", \
-                        "0.44115, 0.46532, 0.52897, 0.69615, 1.1377, 2.3083, 5.4240", \
-                        "0.71309, 0.73862, 0.80509, 0.97889, 1.4319, 2.6131, 5.7353");
+                    values ("0.21665, 0.24235, 0.31016, 0.48834, 0.95967, 2.2144, 5.5629", \
+                        "0.22170, 0.24739, 0.31515, 0.49340, 0.96494, 2.2199, 5.5685", \
+                        "0.23381, 0.25940, 0.32713, 0.50567, 0.97774, 2.2332, 5.5820", \
+                        "0.26464, 0.29012, 0.35774, 0.53646, 1.0092, 2.2655, 5.6149", \
+                        "0.33215, 0.35748, 0.42474, 0.60317, 1.0762, 2.3332, 5.6833", \
+                        "0.46547, 0.49142, 0.55977, 0.73952, 1.2140, 2.4725, 5.8238", \
+                        "0.72915, 0.75647, 0.82797, 1.0150, 1.5013, 2.7702, 6.1278");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.42240, 0.47218, 0.59285, 0.87212, 1.5003, 2.9020, 6.0511", \
-                        "0.42760, 0.47748, 0.59828, 0.87773, 1.5060, 2.9078, 6.0569", \
-                        "0.44147, 0.49153, 0.61272, 0.89268, 1.5213, 2.9233, 6.0724", \
-                        "0.48018, 0.53070, 0.65290, 0.93421, 1.5638, 2.9662, 6.1155", \
-                        "0.58460, 0.63576, 0.75964, 1.0434, 1.6751, 3.0784, 6.2283", \
-                        "0.84638, 0.89784, 1.0228, 1.3092, 1.9446, 3.3507, 6.5013", \
-                        "1.4636, 1.5155, 1.6413, 1.9303, 2.5708, 3.9829, 7.1381");
+                    values ("0.44145, 0.48615, 0.59708, 0.86017, 1.4631, 2.8268, 5.9234", \
+                        "0.44654, 0.49127, 0.60224, 0.86543, 1.4684, 2.8321, 5.9287", \
+                        "0.45980, 0.50461, 0.61579, 0.87930, 1.4825, 2.8463, 5.9430", \
+                        "0.49750, 0.54247, 0.65414, 0.91826, 1.5219, 2.8860, 5.9827", \
+                        "0.60283, 0.64797, 0.76012, 1.0252, 1.6298, 2.9943, 6.0908", \
+                        "0.86788, 0.91317, 1.0257, 1.2920, 1.8982, 3.2641, 6.3613", \
+                        "1.4891, 1.5350, 1.6487, 1.9171, 2.5267, 3.8964, 6.9969");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12572, 0.15488, 0.23298, 0.44211, 1.0007, 2.4928, 6.4775", \
-                        "0.12572, 0.15492, 0.23320, 0.44210, 1.0007, 2.4928, 6.4775", \
-                        "0.12571, 0.15508, 0.23324, 0.44215, 1.0007, 2.4929, 6.4774", \
-                        "0.12609, 0.15515, 0.23323, 0.44212, 1.0007, 2.4928, 6.4775", \
-                        "0.12575, 0.15487, 0.23318, 0.44218, 1.0007, 2.4929, 6.4775", \
-                        "0.12895, 0.15741, 0.23497, 0.44289, 1.0008, 2.4929, 6.4774", \
-                        "0.13207, 0.16045, 0.23826, 0.44699, 1.0033, 2.4930, 6.4775");
+                    values ("0.17060, 0.20184, 0.28524, 0.50888, 1.1062, 2.7016, 6.9619", \
+                        "0.17055, 0.20172, 0.28542, 0.50883, 1.1061, 2.7016, 6.9619", \
+                        "0.17044, 0.20187, 0.28527, 0.50882, 1.1061, 2.7015, 6.9619", \
+                        "0.17048, 0.20190, 0.28531, 0.50891, 1.1061, 2.7016, 6.9620", \
+                        "0.17067, 0.20193, 0.28536, 0.50890, 1.1061, 2.7015, 6.9619", \
+                        "0.17306, 0.20404, 0.28723, 0.50945, 1.1063, 2.7016, 6.9619", \
+                        "0.17558, 0.20693, 0.29035, 0.51348, 1.1084, 2.7016, 6.9620");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34547, 0.39367, 0.51045, 0.77680, 1.3550, 2.5871, 5.2363", \
-                        "0.34537, 0.39351, 0.51051, 0.77687, 1.3550, 2.5872, 5.2366", \
-                        "0.34538, 0.39344, 0.51054, 0.77691, 1.3550, 2.5871, 5.2365", \
-                        "0.34555, 0.39368, 0.51080, 0.77705, 1.3551, 2.5873, 5.2366", \
-                        "0.34596, 0.39446, 0.51118, 0.77730, 1.3552, 2.5873, 5.2366", \
-                        "0.34707, 0.39526, 0.51222, 0.77806, 1.3556, 2.5874, 5.2366", \
-                        "0.35378, 0.40064, 0.51606, 0.78082, 1.3575, 2.5886, 5.2373");
+                    values ("0.35282, 0.39446, 0.49791, 0.74036, 1.2814, 2.4602, 5.0428", \
+                        "0.35282, 0.39456, 0.49787, 0.74045, 1.2814, 2.4602, 5.0428", \
+                        "0.35280, 0.39449, 0.49794, 0.74049, 1.2814, 2.4602, 5.0427", \
+                        "0.35294, 0.39475, 0.49809, 0.74053, 1.2813, 2.4602, 5.0427", \
+                        "0.35358, 0.39504, 0.49859, 0.74085, 1.2814, 2.4602, 5.0428", \
+                        "0.35491, 0.39632, 0.49978, 0.74169, 1.2822, 2.4605, 5.0429", \
+                        "0.36369, 0.40428, 0.50631, 0.74657, 1.2855, 2.4628, 5.0444");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.27003, 0.29783, 0.36998, 0.55617, 1.0466, 2.3527, 5.8395", \
-                        "0.27507, 0.30293, 0.37501, 0.56137, 1.0519, 2.3580, 5.8448", \
-                        "0.28715, 0.31477, 0.38666, 0.57337, 1.0646, 2.3711, 5.8581", \
-                        "0.31700, 0.34429, 0.41584, 0.60324, 1.0963, 2.4043, 5.8919", \
-                        "0.39608, 0.42326, 0.49459, 0.68196, 1.1763, 2.4864, 5.9753", \
-                        "0.57826, 0.60571, 0.67725, 0.86434, 1.3585, 2.6700, 6.1607", \
-                        "0.95764, 0.98700, 1.0627, 1.2568, 1.7589, 3.0764, 6.5717");
+                    values ("0.31833, 0.34874, 0.42873, 0.63755, 1.1889, 2.6569, 6.5746", \
+                        "0.32347, 0.35404, 0.43400, 0.64286, 1.1942, 2.6620, 6.5797", \
+                        "0.33610, 0.36651, 0.44633, 0.65524, 1.2067, 2.6744, 6.5920", \
+                        "0.36745, 0.39756, 0.47696, 0.68581, 1.2377, 2.7057, 6.6233", \
+                        "0.44917, 0.47906, 0.55795, 0.76599, 1.3175, 2.7857, 6.7031", \
+                        "0.63855, 0.66867, 0.74767, 0.95517, 1.5050, 2.9714, 6.8875", \
+                        "1.0374, 1.0694, 1.1526, 1.3670, 1.9226, 3.3896, 7.3027");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.40932, 0.45898, 0.57964, 0.85950, 1.4889, 2.8919, 6.0420", \
-                        "0.41529, 0.46499, 0.58569, 0.86550, 1.4948, 2.8979, 6.0480", \
-                        "0.43018, 0.48015, 0.60117, 0.88127, 1.5107, 2.9137, 6.0638", \
-                        "0.47004, 0.52061, 0.64284, 0.92410, 1.5541, 2.9574, 6.1075", \
-                        "0.57625, 0.62748, 0.75120, 1.0349, 1.6664, 3.0703, 6.2207", \
-                        "0.83982, 0.89119, 1.0159, 1.3021, 1.9370, 3.3429, 6.4938", \
-                        "1.4580, 1.5098, 1.6355, 1.9241, 2.5642, 3.9758, 7.1306");
+                    values ("0.42272, 0.46686, 0.57698, 0.83944, 1.4419, 2.8052, 5.9012", \
+                        "0.42863, 0.47279, 0.58291, 0.84532, 1.4477, 2.8110, 5.9070", \
+                        "0.44411, 0.48835, 0.59857, 0.86102, 1.4634, 2.8267, 5.9227", \
+                        "0.48620, 0.53071, 0.64140, 0.90426, 1.5069, 2.8702, 5.9662", \
+                        "0.59582, 0.64077, 0.75229, 1.0163, 1.6196, 2.9830, 6.0789", \
+                        "0.86291, 0.90809, 1.0204, 1.2861, 1.8914, 3.2562, 6.3526", \
+                        "1.4852, 1.5310, 1.6446, 1.9127, 2.5220, 3.8909, 6.9905");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13942, 0.16870, 0.24719, 0.45799, 1.0238, 2.5361, 6.5754", \
-                        "0.13911, 0.16859, 0.24708, 0.45814, 1.0238, 2.5361, 6.5755", \
-                        "0.13941, 0.16860, 0.24704, 0.45814, 1.0238, 2.5361, 6.5755", \
-                        "0.13931, 0.16856, 0.24723, 0.45804, 1.0238, 2.5361, 6.5755", \
-                        "0.13945, 0.16859, 0.24716, 0.45808, 1.0239, 2.5362, 6.5754", \
-                        "0.14079, 0.16937, 0.24741, 0.45834, 1.0238, 2.5362, 6.5756", \
-                        "0.14448, 0.17271, 0.25066, 0.46052, 1.0240, 2.5363, 6.5756");
+                    values ("0.18556, 0.21690, 0.30143, 0.52812, 1.1360, 2.7612, 7.1021", \
+                        "0.18560, 0.21686, 0.30144, 0.52814, 1.1360, 2.7612, 7.1021", \
+                        "0.18545, 0.21704, 0.30124, 0.52806, 1.1360, 2.7612, 7.1020", \
+                        "0.18547, 0.21710, 0.30130, 0.52821, 1.1361, 2.7612, 7.1021", \
+                        "0.18576, 0.21710, 0.30156, 0.52820, 1.1361, 2.7612, 7.1021", \
+                        "0.18627, 0.21751, 0.30154, 0.52824, 1.1361, 2.7612, 7.1022", \
+                        "0.18978, 0.22080, 0.30471, 0.52989, 1.1361, 2.7614, 7.1021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34378, 0.39231, 0.50929, 0.77597, 1.3542, 2.5865, 5.2358", \
-                        "0.34366, 0.39208, 0.50945, 0.77597, 1.3542, 2.5865, 5.2360", \
-                        "0.34381, 0.39201, 0.50929, 0.77595, 1.3542, 2.5864, 5.2358", \
-                        "0.34409, 0.39214, 0.50953, 0.77595, 1.3542, 2.5864, 5.2360", \
-                        "0.34415, 0.39258, 0.50966, 0.77610, 1.3542, 2.5865, 5.2358", \
-                        "0.34499, 0.39326, 0.51054, 0.77671, 1.3547, 2.5867, 5.2361", \
-                        "0.35179, 0.39899, 0.51448, 0.77951, 1.3564, 2.5877, 5.2365");
+                    values ("0.35148, 0.39317, 0.49686, 0.73962, 1.2806, 2.4594, 5.0419", \
+                        "0.35157, 0.39337, 0.49682, 0.73953, 1.2806, 2.4594, 5.0419", \
+                        "0.35130, 0.39313, 0.49684, 0.73961, 1.2805, 2.4594, 5.0420", \
+                        "0.35147, 0.39345, 0.49697, 0.73948, 1.2806, 2.4594, 5.0419", \
+                        "0.35231, 0.39396, 0.49740, 0.73966, 1.2807, 2.4594, 5.0421", \
+                        "0.35387, 0.39534, 0.49876, 0.74082, 1.2813, 2.4598, 5.0423", \
+                        "0.36319, 0.40371, 0.50566, 0.74570, 1.2846, 2.4620, 5.0436");
                 }
             }
         }

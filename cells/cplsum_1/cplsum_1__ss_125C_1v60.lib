@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0082150;
-            rise_capacitance : 0.0051923;
-            fall_capacitance : 0.011238;
+            capacitance : 0.0087065;
+            rise_capacitance : 0.0055731;
+            fall_capacitance : 0.011840;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010153;
-            rise_capacitance : 0.0010149;
-            fall_capacitance : 0.0010157;
+            capacitance : 0.0011341;
+            rise_capacitance : 0.0011343;
+            fall_capacitance : 0.0011338;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00096449;
-            rise_capacitance : 0.00096456;
-            fall_capacitance : 0.00096442;
+            capacitance : 0.0011064;
+            rise_capacitance : 0.0011069;
+            fall_capacitance : 0.0011060;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.042934;
+            max_capacitance : 0.037570;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.33741, 0.36850, 0.44800, 0.64539, 1.1402, 2.4354, 5.8854", \
-                        "0.34193, 0.37306, 0.45260, 0.65026, 1.1453, 2.4404, 5.8902", \
-                        "0.35304, 0.38404, 0.46344, 0.66119, 1.1569, 2.4521, 5.9017", \
-                        "0.37818, 0.40883, 0.48704, 0.68379, 1.1811, 2.4781, 5.9281", \
-                        "0.43845, 0.46815, 0.54467, 0.73969, 1.2396, 2.5417, 5.9941", \
-                        "0.59888, 0.62886, 0.70527, 0.89906, 1.3992, 2.7070, 6.1648", \
-                        "0.98772, 1.0230, 1.1061, 1.2817, 1.7836, 3.0994, 6.5673");
+                    values ("0.38474, 0.41618, 0.49700, 0.70381, 1.2486, 2.7112, 6.6298", \
+                        "0.38958, 0.42107, 0.50204, 0.70920, 1.2542, 2.7166, 6.6350", \
+                        "0.40090, 0.43244, 0.51367, 0.72154, 1.2671, 2.7291, 6.6470", \
+                        "0.42458, 0.45609, 0.53746, 0.74645, 1.2936, 2.7555, 6.6726", \
+                        "0.47931, 0.51081, 0.59262, 0.80379, 1.3546, 2.8181, 6.7343", \
+                        "0.63224, 0.66410, 0.74667, 0.95946, 1.5136, 2.9800, 6.8956", \
+                        "1.0288, 1.0634, 1.1463, 1.3261, 1.8901, 3.3634, 7.2802");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.39328, 0.42864, 0.51360, 0.70915, 1.1503, 2.1365, 4.3342", \
-                        "0.39807, 0.43350, 0.51854, 0.71410, 1.1552, 2.1413, 4.3389", \
-                        "0.41038, 0.44591, 0.53115, 0.72680, 1.1678, 2.1536, 4.3512", \
-                        "0.44070, 0.47628, 0.56182, 0.75793, 1.1989, 2.1846, 4.3823", \
-                        "0.51175, 0.54737, 0.63338, 0.83074, 1.2726, 2.2584, 4.4560", \
-                        "0.64891, 0.68456, 0.77145, 0.97117, 1.4161, 2.4034, 4.6021", \
-                        "0.87116, 0.90646, 0.99365, 1.1987, 1.6559, 2.6530, 4.8597");
+                    values ("0.39606, 0.42734, 0.50564, 0.69340, 1.1268, 2.1048, 4.2998", \
+                        "0.40147, 0.43281, 0.51109, 0.69887, 1.1322, 2.1102, 4.3053", \
+                        "0.41501, 0.44635, 0.52478, 0.71250, 1.1455, 2.1234, 4.3183", \
+                        "0.44702, 0.47853, 0.55724, 0.74501, 1.1779, 2.1555, 4.3501", \
+                        "0.52023, 0.55206, 0.63133, 0.81984, 1.2527, 2.2299, 4.4242", \
+                        "0.65829, 0.69052, 0.77056, 0.96049, 1.3945, 2.3716, 4.5659", \
+                        "0.88755, 0.92005, 1.0007, 1.1915, 1.6269, 2.6048, 4.7997");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14158, 0.16785, 0.23808, 0.42786, 0.93731, 2.3013, 5.9451", \
-                        "0.14156, 0.16765, 0.23828, 0.42787, 0.93741, 2.3012, 5.9449", \
-                        "0.14174, 0.16758, 0.23823, 0.42771, 0.93732, 2.3012, 5.9450", \
-                        "0.14155, 0.16763, 0.23807, 0.42782, 0.93739, 2.3013, 5.9451", \
-                        "0.14177, 0.16796, 0.23809, 0.42795, 0.93736, 2.3013, 5.9450", \
-                        "0.14299, 0.16922, 0.23878, 0.42779, 0.93750, 2.3013, 5.9449", \
-                        "0.17794, 0.20446, 0.26793, 0.43179, 0.93760, 2.3014, 5.9452");
+                    values ("0.18404, 0.21274, 0.28914, 0.49476, 1.0471, 2.5245, 6.4718", \
+                        "0.18397, 0.21273, 0.28910, 0.49490, 1.0471, 2.5244, 6.4718", \
+                        "0.18409, 0.21280, 0.28895, 0.49487, 1.0471, 2.5245, 6.4717", \
+                        "0.18390, 0.21265, 0.28922, 0.49489, 1.0470, 2.5246, 6.4717", \
+                        "0.18422, 0.21264, 0.28933, 0.49483, 1.0472, 2.5245, 6.4718", \
+                        "0.18540, 0.21332, 0.28944, 0.49512, 1.0471, 2.5245, 6.4719", \
+                        "0.21934, 0.24593, 0.30830, 0.49780, 1.0474, 2.5247, 6.4718");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21984, 0.24937, 0.32149, 0.48632, 0.84515, 1.6170, 3.3208", \
-                        "0.22013, 0.24966, 0.32166, 0.48641, 0.84519, 1.6171, 3.3207", \
-                        "0.22110, 0.25046, 0.32216, 0.48675, 0.84542, 1.6171, 3.3209", \
-                        "0.22302, 0.25186, 0.32319, 0.48732, 0.84578, 1.6174, 3.3211", \
-                        "0.23462, 0.25731, 0.32217, 0.48644, 0.84538, 1.6172, 3.3210", \
-                        "0.26851, 0.29757, 0.35658, 0.49511, 0.84505, 1.6169, 3.3207", \
-                        "0.31136, 0.34258, 0.41330, 0.55752, 0.87862, 1.6251, 3.3250");
+                    values ("0.23568, 0.26241, 0.32876, 0.48408, 0.83122, 1.5956, 3.3145", \
+                        "0.23565, 0.26236, 0.32862, 0.48406, 0.83125, 1.5956, 3.3141", \
+                        "0.23544, 0.26220, 0.32850, 0.48392, 0.83117, 1.5955, 3.3144", \
+                        "0.23539, 0.26201, 0.32826, 0.48383, 0.83105, 1.5954, 3.3145", \
+                        "0.23679, 0.26236, 0.32827, 0.48363, 0.83093, 1.5953, 3.3145", \
+                        "0.26524, 0.29095, 0.35595, 0.50557, 0.84128, 1.6007, 3.3178", \
+                        "0.31264, 0.33699, 0.39886, 0.55229, 0.89609, 1.6350, 3.3350");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025719, 0.028344, 0.035133, 0.051876, 0.093310, 0.20051, 0.47589", \
-                        "0.025610, 0.028238, 0.035055, 0.051806, 0.093262, 0.20045, 0.47574", \
-                        "0.025465, 0.028108, 0.034882, 0.051635, 0.093163, 0.20037, 0.47576", \
-                        "0.025622, 0.028109, 0.034761, 0.051415, 0.093117, 0.20057, 0.47613", \
-                        "0.029572, 0.031551, 0.036755, 0.052534, 0.094549, 0.20262, 0.47874", \
-                        "0.039212, 0.041449, 0.047067, 0.061085, 0.10180, 0.21063, 0.48795", \
-                        "0.059346, 0.062133, 0.069038, 0.085323, 0.12333, 0.23149, 0.51119");
+                    values ("0.028617, 0.030698, 0.036077, 0.050667, 0.092124, 0.20176, 0.47897", \
+                        "0.028449, 0.030513, 0.035870, 0.050659, 0.092135, 0.20176, 0.47899", \
+                        "0.028452, 0.030480, 0.035781, 0.050669, 0.092189, 0.20181, 0.47908", \
+                        "0.029291, 0.031280, 0.036509, 0.050796, 0.092461, 0.20213, 0.47955", \
+                        "0.032784, 0.034748, 0.039959, 0.053588, 0.094191, 0.20413, 0.48196", \
+                        "0.041768, 0.043907, 0.049388, 0.063329, 0.10115, 0.21161, 0.49038", \
+                        "0.060082, 0.062755, 0.069448, 0.085454, 0.12339, 0.23084, 0.51181");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019444, 0.018370, 0.015636, 0.0081565, -0.012187, -0.066461, -0.21160", \
-                        "0.019251, 0.018262, 0.015553, 0.0080176, -0.012254, -0.066581, -0.21165", \
-                        "0.019059, 0.018076, 0.015364, 0.0078575, -0.012436, -0.066750, -0.21182", \
-                        "0.018847, 0.017865, 0.015157, 0.0076704, -0.012625, -0.066930, -0.21201", \
-                        "0.018670, 0.017683, 0.014967, 0.0075109, -0.012755, -0.067052, -0.21213", \
-                        "0.018656, 0.017659, 0.014933, 0.0075047, -0.012695, -0.066980, -0.21204", \
-                        "0.019111, 0.018096, 0.015352, 0.0079263, -0.012209, -0.066427, -0.21151");
+                    values ("0.018585, 0.017503, 0.014613, 0.0069240, -0.013487, -0.067853, -0.21296", \
+                        "0.018519, 0.017437, 0.014547, 0.0068592, -0.013554, -0.067922, -0.21303", \
+                        "0.018448, 0.017369, 0.014488, 0.0067999, -0.013619, -0.067990, -0.21310", \
+                        "0.018379, 0.017309, 0.014442, 0.0067672, -0.013657, -0.068040, -0.21316", \
+                        "0.018344, 0.017282, 0.014427, 0.0067763, -0.013642, -0.068026, -0.21315", \
+                        "0.018436, 0.017378, 0.014541, 0.0069291, -0.013452, -0.067858, -0.21299", \
+                        "0.018968, 0.017903, 0.015069, 0.0074733, -0.012870, -0.067254, -0.21243");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.33741, 0.36850, 0.44800, 0.64539, 1.1402, 2.4354, 5.8854", \
-                        "0.34193, 0.37306, 0.45260, 0.65026, 1.1453, 2.4404, 5.8902", \
-                        "0.35304, 0.38404, 0.46344, 0.66119, 1.1569, 2.4521, 5.9017", \
-                        "0.37818, 0.40883, 0.48704, 0.68379, 1.1811, 2.4781, 5.9281", \
-                        "0.43845, 0.46815, 0.54467, 0.73969, 1.2396, 2.5417, 5.9941", \
-                        "0.59888, 0.62886, 0.70527, 0.89906, 1.3992, 2.7070, 6.1648", \
-                        "0.95125, 0.98471, 1.0685, 1.2737, 1.7836, 3.0994, 6.5673");
+                    values ("0.38474, 0.41618, 0.49700, 0.70381, 1.2486, 2.7112, 6.6298", \
+                        "0.38958, 0.42107, 0.50204, 0.70920, 1.2542, 2.7166, 6.6350", \
+                        "0.40090, 0.43244, 0.51367, 0.72154, 1.2671, 2.7291, 6.6470", \
+                        "0.42458, 0.45609, 0.53746, 0.74645, 1.2936, 2.7555, 6.6726", \
+                        "0.47931, 0.51081, 0.59262, 0.80379, 1.3546, 2.8181, 6.7343", \
+                        "0.63224, 0.66410, 0.74667, 0.95946, 1.5136, 2.9800, 6.8956", \
+                        "0.97603, 1.0113, 1.1008, 1.3248, 1.8901, 3.3634, 7.2802");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.39328, 0.42864, 0.51360, 0.70915, 1.1503, 2.1365, 4.3342", \
-                        "0.39807, 0.43350, 0.51854, 0.71410, 1.1552, 2.1413, 4.3389", \
-                        "0.41038, 0.44591, 0.53115, 0.72680, 1.1678, 2.1536, 4.3512", \
-                        "0.44070, 0.47628, 0.56182, 0.75793, 1.1989, 2.1846, 4.3823", \
-                        "0.51175, 0.54737, 0.63338, 0.83074, 1.2726, 2.2584, 4.4560", \
-                        "0.64891, 0.68456, 0.77145, 0.97117, 1.4161, 2.4034, 4.6021", \
-                        "0.87116, 0.90646, 0.99365, 1.1987, 1.6559, 2.6530, 4.8597");
+                    values ("0.39606, 0.42734, 0.50564, 0.69340, 1.1268, 2.1048, 4.2998", \
+                        "0.40147, 0.43281, 0.51109, 0.69887, 1.1322, 2.1102, 4.3053", \
+                        "0.41501, 0.44635, 0.52478, 0.71250, 1.1455, 2.1234, 4.3183", \
+                        "0.44702, 0.47853, 0.55724, 0.74501, 1.1779, 2.1555, 4.3501", \
+                        "0.52023, 0.55206, 0.63133, 0.81984, 1.2527, 2.2299, 4.4242", \
+                        "0.65829, 0.69052, 0.77056, 0.96049, 1.3945, 2.3716, 4.5659", \
+                        "0.88755, 0.92005, 1.0007, 1.1915, 1.6269, 2.6048, 4.7997");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14158, 0.16785, 0.23808, 0.42786, 0.93731, 2.3013, 5.9451", \
-                        "0.14156, 0.16765, 0.23828, 0.42787, 0.93741, 2.3012, 5.9449", \
-                        "0.14174, 0.16758, 0.23823, 0.42771, 0.93732, 2.3012, 5.9450", \
-                        "0.14155, 0.16763, 0.23807, 0.42782, 0.93739, 2.3013, 5.9451", \
-                        "0.14177, 0.16796, 0.23809, 0.42795, 0.93736, 2.3013, 5.9450", \
-                        "0.14299, 0.16922, 0.23878, 0.42779, 0.93750, 2.3013, 5.9449", \
-                        "0.15183, 0.17685, 0.24542, 0.43179, 0.93760, 2.3014, 5.9452");
+                    values ("0.18404, 0.21274, 0.28914, 0.49476, 1.0471, 2.5245, 6.4718", \
+                        "0.18397, 0.21273, 0.28910, 0.49490, 1.0471, 2.5244, 6.4718", \
+                        "0.18409, 0.21280, 0.28895, 0.49487, 1.0471, 2.5245, 6.4717", \
+                        "0.18390, 0.21265, 0.28922, 0.49489, 1.0470, 2.5246, 6.4717", \
+                        "0.18422, 0.21264, 0.28933, 0.49483, 1.0472, 2.5245, 6.4718", \
+                        "0.18540, 0.21332, 0.28944, 0.49512, 1.0471, 2.5245, 6.4719", \
+                        "0.19272, 0.22063, 0.29523, 0.49780, 1.0474, 2.5247, 6.4718");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21853, 0.24810, 0.32031, 0.48537, 0.84453, 1.6167, 3.3204", \
-                        "0.21854, 0.24809, 0.32024, 0.48532, 0.84452, 1.6167, 3.3204", \
-                        "0.21849, 0.24806, 0.32027, 0.48531, 0.84447, 1.6167, 3.3202", \
-                        "0.21848, 0.24804, 0.32025, 0.48524, 0.84446, 1.6166, 3.3206", \
-                        "0.21843, 0.24805, 0.32028, 0.48531, 0.84436, 1.6165, 3.3205", \
-                        "0.22083, 0.25041, 0.32177, 0.48628, 0.84505, 1.6169, 3.3207", \
-                        "0.22234, 0.25210, 0.32546, 0.49617, 0.85921, 1.6251, 3.3250");
+                    values ("0.23568, 0.26241, 0.32876, 0.48408, 0.83122, 1.5956, 3.3145", \
+                        "0.23565, 0.26236, 0.32862, 0.48406, 0.83125, 1.5956, 3.3141", \
+                        "0.23544, 0.26220, 0.32850, 0.48392, 0.83117, 1.5955, 3.3144", \
+                        "0.23539, 0.26201, 0.32826, 0.48383, 0.83105, 1.5954, 3.3145", \
+                        "0.23548, 0.26213, 0.32827, 0.48363, 0.83093, 1.5953, 3.3145", \
+                        "0.23679, 0.26351, 0.32933, 0.48423, 0.83118, 1.5955, 3.3145", \
+                        "0.23986, 0.26610, 0.33146, 0.48526, 0.83165, 1.5958, 3.3149");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16615, 0.18897, 0.24835, 0.40035, 0.79437, 1.8359, 4.6115", \
-                        "0.17220, 0.19477, 0.25367, 0.40550, 0.79991, 1.8419, 4.6177", \
-                        "0.18731, 0.20952, 0.26770, 0.41887, 0.81362, 1.8564, 4.6328", \
-                        "0.22487, 0.24661, 0.30394, 0.45412, 0.84884, 1.8927, 4.6700", \
-                        "0.31825, 0.33971, 0.39642, 0.54562, 0.93968, 1.9840, 4.7626", \
-                        "0.53740, 0.56042, 0.61838, 0.76846, 1.1624, 2.2066, 4.9859", \
-                        "0.98772, 1.0230, 1.1061, 1.2817, 1.6836, 2.7305, 5.5107");
+                    values ("0.21745, 0.24142, 0.30397, 0.46577, 0.88805, 2.0065, 4.9879", \
+                        "0.22265, 0.24646, 0.30883, 0.47063, 0.89331, 2.0122, 4.9938", \
+                        "0.23611, 0.25967, 0.32156, 0.48316, 0.90637, 2.0260, 5.0082", \
+                        "0.27100, 0.29423, 0.35552, 0.51653, 0.94020, 2.0612, 5.0443", \
+                        "0.36050, 0.38351, 0.44433, 0.60480, 1.0283, 2.1503, 5.1349", \
+                        "0.57513, 0.59881, 0.66067, 0.82205, 1.2461, 2.3688, 5.3551", \
+                        "1.0288, 1.0634, 1.1463, 1.3261, 1.7583, 2.8852, 5.8738");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28996, 0.32599, 0.41272, 0.61181, 1.0571, 2.0463, 4.2464", \
-                        "0.28656, 0.32282, 0.40990, 0.60936, 1.0550, 2.0443, 4.2443", \
-                        "0.28090, 0.31757, 0.40536, 0.60569, 1.0520, 2.0417, 4.2422", \
-                        "0.27427, 0.31129, 0.40003, 0.60188, 1.0496, 2.0404, 4.2417", \
-                        "0.27329, 0.30941, 0.39765, 0.60026, 1.0494, 2.0414, 4.2431", \
-                        "0.27382, 0.31517, 0.41030, 0.61291, 1.0591, 2.0502, 4.2503", \
-                        "0.23981, 0.28959, 0.39965, 0.63222, 1.1054, 2.0888, 4.2842");
+                    values ("0.32468, 0.35693, 0.43667, 0.62523, 1.0570, 2.0317, 4.2226", \
+                        "0.32194, 0.35412, 0.43372, 0.62214, 1.0538, 2.0285, 4.2192", \
+                        "0.31837, 0.35049, 0.43004, 0.61846, 1.0502, 2.0247, 4.2155", \
+                        "0.31642, 0.34857, 0.42843, 0.61757, 1.0500, 2.0252, 4.2163", \
+                        "0.31899, 0.35147, 0.43237, 0.62349, 1.0589, 2.0368, 4.2303", \
+                        "0.31506, 0.35085, 0.43887, 0.63969, 1.0831, 2.0686, 4.2687", \
+                        "0.28915, 0.32847, 0.42460, 0.64569, 1.1252, 2.1380, 4.3578");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11587, 0.14173, 0.21099, 0.39547, 0.88799, 2.2037, 5.7179", \
-                        "0.11597, 0.14168, 0.21097, 0.39542, 0.88787, 2.2038, 5.7179", \
-                        "0.11607, 0.14179, 0.21099, 0.39537, 0.88796, 2.2038, 5.7180", \
-                        "0.11614, 0.14221, 0.21117, 0.39539, 0.88800, 2.2038, 5.7179", \
-                        "0.11652, 0.14220, 0.21137, 0.39546, 0.88798, 2.2039, 5.7179", \
-                        "0.13115, 0.15279, 0.21537, 0.39561, 0.88811, 2.2039, 5.7178", \
-                        "0.17794, 0.20446, 0.26793, 0.42195, 0.88809, 2.2038, 5.7179");
+                    values ("0.15663, 0.18426, 0.25792, 0.45562, 0.98418, 2.3962, 6.1670", \
+                        "0.15687, 0.18419, 0.25800, 0.45563, 0.98417, 2.3962, 6.1670", \
+                        "0.15670, 0.18410, 0.25786, 0.45552, 0.98414, 2.3961, 6.1669", \
+                        "0.15683, 0.18438, 0.25801, 0.45559, 0.98410, 2.3962, 6.1670", \
+                        "0.15673, 0.18410, 0.25812, 0.45571, 0.98420, 2.3962, 6.1669", \
+                        "0.16447, 0.18948, 0.25883, 0.45564, 0.98416, 2.3962, 6.1670", \
+                        "0.21934, 0.24593, 0.30830, 0.47593, 0.98432, 2.3963, 6.1671");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21984, 0.24937, 0.32149, 0.48632, 0.84515, 1.6170, 3.3208", \
-                        "0.22013, 0.24966, 0.32166, 0.48641, 0.84519, 1.6171, 3.3207", \
-                        "0.22110, 0.25046, 0.32216, 0.48675, 0.84542, 1.6171, 3.3209", \
-                        "0.22302, 0.25186, 0.32319, 0.48732, 0.84578, 1.6174, 3.3211", \
-                        "0.23462, 0.25731, 0.32217, 0.48644, 0.84538, 1.6172, 3.3210", \
-                        "0.26851, 0.29757, 0.35658, 0.49511, 0.83915, 1.6143, 3.3190", \
-                        "0.31136, 0.34258, 0.41330, 0.55752, 0.87862, 1.6061, 3.3125");
+                    values ("0.22937, 0.25603, 0.32239, 0.47824, 0.82629, 1.5917, 3.3116", \
+                        "0.22914, 0.25583, 0.32222, 0.47806, 0.82619, 1.5916, 3.3115", \
+                        "0.22878, 0.25547, 0.32197, 0.47787, 0.82603, 1.5915, 3.3115", \
+                        "0.22891, 0.25573, 0.32226, 0.47819, 0.82631, 1.5916, 3.3116", \
+                        "0.23679, 0.26236, 0.32673, 0.48174, 0.82881, 1.5934, 3.3126", \
+                        "0.26524, 0.29095, 0.35595, 0.50557, 0.84128, 1.6007, 3.3178", \
+                        "0.31264, 0.33699, 0.39886, 0.55229, 0.89609, 1.6350, 3.3350");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30119, 0.33147, 0.40796, 0.59899, 1.0890, 2.3834, 5.8337", \
-                        "0.30607, 0.33628, 0.41280, 0.60388, 1.0940, 2.3884, 5.8387", \
-                        "0.31838, 0.34838, 0.42471, 0.61584, 1.1064, 2.4011, 5.8516", \
-                        "0.35043, 0.38001, 0.45546, 0.64660, 1.1386, 2.4347, 5.8858", \
-                        "0.43594, 0.46499, 0.53959, 0.73022, 1.2240, 2.5228, 5.9756", \
-                        "0.64759, 0.67668, 0.75132, 0.94163, 1.4355, 2.7366, 6.1922", \
-                        "1.1124, 1.1444, 1.2248, 1.4231, 1.9238, 3.2294, 6.6894");
+                    values ("0.35222, 0.38462, 0.46839, 0.68298, 1.2399, 2.7125, 6.6366", \
+                        "0.35712, 0.38953, 0.47336, 0.68793, 1.2448, 2.7172, 6.6414", \
+                        "0.36945, 0.40173, 0.48546, 0.70001, 1.2569, 2.7293, 6.6533", \
+                        "0.40167, 0.43369, 0.51672, 0.73081, 1.2878, 2.7604, 6.6845", \
+                        "0.48843, 0.51991, 0.60189, 0.81446, 1.3708, 2.8434, 6.7674", \
+                        "0.70468, 0.73603, 0.81762, 1.0289, 1.5824, 3.0522, 6.9742", \
+                        "1.1865, 1.2202, 1.3063, 1.5235, 2.0800, 3.5461, 7.4608");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31157, 0.34653, 0.43152, 0.62844, 1.0717, 2.0592, 4.2583", \
-                        "0.31671, 0.35170, 0.43677, 0.63379, 1.0771, 2.0647, 4.2632", \
-                        "0.33038, 0.36544, 0.45071, 0.64803, 1.0916, 2.0794, 4.2778", \
-                        "0.36852, 0.40384, 0.48963, 0.68789, 1.1320, 2.1201, 4.3188", \
-                        "0.47119, 0.50681, 0.59349, 0.79330, 1.2393, 2.2282, 4.4277", \
-                        "0.72490, 0.76036, 0.84724, 1.0486, 1.4976, 2.4894, 4.6907", \
-                        "1.3166, 1.3519, 1.4387, 1.6405, 2.0928, 3.0907, 5.2970");
+                    values ("0.33105, 0.36318, 0.44302, 0.63240, 1.0659, 2.0429, 4.2363", \
+                        "0.33613, 0.36826, 0.44811, 0.63755, 1.0712, 2.0482, 4.2415", \
+                        "0.34948, 0.38169, 0.46161, 0.65119, 1.0850, 2.0620, 4.2552", \
+                        "0.38713, 0.41938, 0.49956, 0.68947, 1.1235, 2.1008, 4.2941", \
+                        "0.49047, 0.52274, 0.60318, 0.79370, 1.2286, 2.2063, 4.3995", \
+                        "0.74600, 0.77824, 0.85879, 1.0500, 1.4865, 2.4658, 4.6601", \
+                        "1.3371, 1.3701, 1.4515, 1.6445, 2.0837, 3.0672, 5.2662");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14133, 0.16779, 0.23815, 0.42771, 0.93733, 2.3012, 5.9450", \
-                        "0.14157, 0.16769, 0.23814, 0.42782, 0.93738, 2.3012, 5.9450", \
-                        "0.14174, 0.16781, 0.23828, 0.42774, 0.93742, 2.3012, 5.9450", \
-                        "0.14119, 0.16774, 0.23809, 0.42778, 0.93744, 2.3013, 5.9451", \
-                        "0.14183, 0.16799, 0.23848, 0.42796, 0.93747, 2.3013, 5.9450", \
-                        "0.14205, 0.16834, 0.23838, 0.42812, 0.93753, 2.3014, 5.9450", \
-                        "0.14671, 0.17200, 0.24193, 0.42902, 0.93754, 2.3014, 5.9452");
+                    values ("0.18417, 0.21258, 0.28909, 0.49485, 1.0471, 2.5245, 6.4717", \
+                        "0.18401, 0.21275, 0.28926, 0.49487, 1.0471, 2.5246, 6.4718", \
+                        "0.18410, 0.21240, 0.28903, 0.49485, 1.0471, 2.5245, 6.4718", \
+                        "0.18389, 0.21260, 0.28922, 0.49492, 1.0471, 2.5245, 6.4718", \
+                        "0.18441, 0.21296, 0.28916, 0.49497, 1.0470, 2.5244, 6.4718", \
+                        "0.18462, 0.21333, 0.28943, 0.49487, 1.0471, 2.5247, 6.4719", \
+                        "0.18856, 0.21648, 0.29206, 0.49542, 1.0472, 2.5248, 6.4719");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21943, 0.24893, 0.32111, 0.48603, 0.84499, 1.6170, 3.3208", \
-                        "0.21938, 0.24896, 0.32114, 0.48607, 0.84500, 1.6170, 3.3208", \
-                        "0.21948, 0.24906, 0.32117, 0.48612, 0.84501, 1.6170, 3.3204", \
-                        "0.21982, 0.24937, 0.32148, 0.48628, 0.84513, 1.6170, 3.3209", \
-                        "0.22055, 0.25016, 0.32210, 0.48668, 0.84536, 1.6171, 3.3209", \
-                        "0.22309, 0.25248, 0.32412, 0.48824, 0.84636, 1.6177, 3.3213", \
-                        "0.25447, 0.27789, 0.33941, 0.49627, 0.85096, 1.6206, 3.3228");
+                    values ("0.23286, 0.25953, 0.32578, 0.48132, 0.82889, 1.5938, 3.3131", \
+                        "0.23288, 0.25953, 0.32573, 0.48133, 0.82888, 1.5937, 3.3131", \
+                        "0.23293, 0.25958, 0.32581, 0.48132, 0.82890, 1.5937, 3.3132", \
+                        "0.23300, 0.25965, 0.32584, 0.48139, 0.82888, 1.5937, 3.3131", \
+                        "0.23345, 0.26012, 0.32632, 0.48170, 0.82901, 1.5938, 3.3130", \
+                        "0.23636, 0.26292, 0.32870, 0.48364, 0.83039, 1.5946, 3.3138", \
+                        "0.26642, 0.28808, 0.34586, 0.49415, 0.83706, 1.5990, 3.3169");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025432, 0.027979, 0.034430, 0.050460, 0.091389, 0.19860, 0.47421", \
-                        "0.025459, 0.028009, 0.034466, 0.050500, 0.091437, 0.19865, 0.47429", \
-                        "0.025656, 0.028187, 0.034618, 0.050663, 0.091657, 0.19891, 0.47462", \
-                        "0.026592, 0.029068, 0.035405, 0.051458, 0.092623, 0.20005, 0.47593", \
-                        "0.030140, 0.032563, 0.038817, 0.054831, 0.096202, 0.20398, 0.48024", \
-                        "0.040403, 0.042844, 0.049111, 0.065115, 0.10652, 0.21463, 0.49164", \
-                        "0.063131, 0.065770, 0.072472, 0.089172, 0.13126, 0.24000, 0.51835");
+                    values ("0.027013, 0.029493, 0.035914, 0.052360, 0.094939, 0.20549, 0.48314", \
+                        "0.027049, 0.029529, 0.035954, 0.052399, 0.094973, 0.20553, 0.48322", \
+                        "0.027224, 0.029698, 0.036114, 0.052556, 0.095131, 0.20570, 0.48348", \
+                        "0.028067, 0.030506, 0.036863, 0.053268, 0.095869, 0.20650, 0.48447", \
+                        "0.031340, 0.033732, 0.039988, 0.056258, 0.098818, 0.20956, 0.48788", \
+                        "0.040854, 0.043239, 0.049462, 0.065619, 0.10792, 0.21859, 0.49744", \
+                        "0.062294, 0.064840, 0.071379, 0.088014, 0.13058, 0.24121, 0.52083");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010849, 0.0098325, 0.0070766, -0.00043075, -0.020681, -0.074938, -0.21999", \
-                        "0.010809, 0.0098021, 0.0070459, -0.00046257, -0.020713, -0.074967, -0.22001", \
-                        "0.010768, 0.0097517, 0.0070004, -0.00049868, -0.020740, -0.074992, -0.22003", \
-                        "0.010720, 0.0097105, 0.0069632, -0.00051715, -0.020727, -0.074971, -0.22001", \
-                        "0.010771, 0.0097556, 0.0070102, -0.00044091, -0.020616, -0.074814, -0.21982", \
-                        "0.011318, 0.010281, 0.0074868, 0.0000064032, -0.020143, -0.074304, -0.21928", \
-                        "0.013183, 0.012091, 0.0092021, 0.0015719, -0.018692, -0.072871, -0.21783");
+                    values ("0.010132, 0.0090974, 0.0063100, -0.0012308, -0.021504, -0.075780, -0.22084", \
+                        "0.010103, 0.0090694, 0.0062823, -0.0012571, -0.021529, -0.075803, -0.22087", \
+                        "0.010059, 0.0090292, 0.0062416, -0.0012928, -0.021559, -0.075831, -0.22089", \
+                        "0.010034, 0.0090005, 0.0062166, -0.0013086, -0.021561, -0.075824, -0.22088", \
+                        "0.010146, 0.0091093, 0.0063165, -0.0012011, -0.021435, -0.075674, -0.22072", \
+                        "0.010743, 0.0096894, 0.0068670, -0.00068281, -0.020925, -0.075163, -0.22018", \
+                        "0.012581, 0.011491, 0.0086001, 0.00093948, -0.019415, -0.073716, -0.21877");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18287, 0.20534, 0.26338, 0.41293, 0.80458, 1.8448, 4.6198", \
-                        "0.18794, 0.21032, 0.26828, 0.41784, 0.80970, 1.8501, 4.6251", \
-                        "0.20028, 0.22248, 0.28022, 0.42995, 0.82232, 1.8632, 4.6385", \
-                        "0.23153, 0.25347, 0.31087, 0.46083, 0.85418, 1.8961, 4.6720", \
-                        "0.30505, 0.32682, 0.38381, 0.53338, 0.92721, 1.9702, 4.7470", \
-                        "0.45583, 0.47863, 0.53752, 0.68901, 1.0846, 2.1294, 4.9078", \
-                        "0.75713, 0.78262, 0.84732, 1.0102, 1.4218, 2.4790, 5.2646");
+                    values ("0.20990, 0.23312, 0.29400, 0.45319, 0.87310, 1.9902, 4.9710", \
+                        "0.21484, 0.23803, 0.29891, 0.45816, 0.87823, 1.9955, 4.9764", \
+                        "0.22687, 0.25001, 0.31081, 0.47033, 0.89087, 2.0085, 4.9896", \
+                        "0.25770, 0.28071, 0.34148, 0.50126, 0.92261, 2.0411, 5.0226", \
+                        "0.32903, 0.35197, 0.41255, 0.57227, 0.99418, 2.1136, 5.0959", \
+                        "0.47518, 0.49909, 0.56137, 0.72316, 1.1470, 2.2683, 5.2521", \
+                        "0.76737, 0.79366, 0.86152, 1.0344, 1.4739, 2.6073, 5.5979");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31157, 0.34653, 0.43152, 0.62844, 1.0717, 2.0592, 4.2583", \
-                        "0.31671, 0.35170, 0.43677, 0.63379, 1.0771, 2.0647, 4.2632", \
-                        "0.33038, 0.36544, 0.45071, 0.64803, 1.0916, 2.0794, 4.2778", \
-                        "0.36852, 0.40384, 0.48963, 0.68789, 1.1320, 2.1201, 4.3188", \
-                        "0.47119, 0.50681, 0.59349, 0.79330, 1.2393, 2.2282, 4.4277", \
-                        "0.72490, 0.76036, 0.84724, 1.0486, 1.4976, 2.4894, 4.6907", \
-                        "1.3166, 1.3519, 1.4387, 1.6405, 2.0928, 3.0907, 5.2970");
+                    values ("0.33105, 0.36318, 0.44302, 0.63240, 1.0659, 2.0429, 4.2363", \
+                        "0.33613, 0.36826, 0.44811, 0.63755, 1.0712, 2.0482, 4.2415", \
+                        "0.34948, 0.38169, 0.46161, 0.65119, 1.0850, 2.0620, 4.2552", \
+                        "0.38713, 0.41938, 0.49956, 0.68947, 1.1235, 2.1008, 4.2941", \
+                        "0.49047, 0.52274, 0.60318, 0.79370, 1.2286, 2.2063, 4.3995", \
+                        "0.74600, 0.77824, 0.85879, 1.0500, 1.4865, 2.4658, 4.6601", \
+                        "1.3371, 1.3701, 1.4515, 1.6445, 2.0837, 3.0672, 5.2662");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11684, 0.14269, 0.21121, 0.39548, 0.88799, 2.2038, 5.7178", \
-                        "0.11681, 0.14256, 0.21122, 0.39548, 0.88799, 2.2038, 5.7179", \
-                        "0.11716, 0.14268, 0.21129, 0.39537, 0.88798, 2.2038, 5.7179", \
-                        "0.11687, 0.14286, 0.21147, 0.39546, 0.88800, 2.2039, 5.7180", \
-                        "0.11706, 0.14269, 0.21154, 0.39559, 0.88800, 2.2039, 5.7179", \
-                        "0.12144, 0.14632, 0.21385, 0.39628, 0.88808, 2.2038, 5.7179", \
-                        "0.12710, 0.15167, 0.21985, 0.40259, 0.89129, 2.2039, 5.7180");
+                    values ("0.15662, 0.18413, 0.25795, 0.45563, 0.98412, 2.3962, 6.1670", \
+                        "0.15661, 0.18407, 0.25796, 0.45563, 0.98417, 2.3961, 6.1670", \
+                        "0.15661, 0.18416, 0.25788, 0.45554, 0.98415, 2.3961, 6.1670", \
+                        "0.15666, 0.18402, 0.25797, 0.45564, 0.98418, 2.3961, 6.1669", \
+                        "0.15677, 0.18432, 0.25801, 0.45559, 0.98421, 2.3962, 6.1669", \
+                        "0.16025, 0.18725, 0.26021, 0.45622, 0.98418, 2.3962, 6.1670", \
+                        "0.16548, 0.19238, 0.26622, 0.46258, 0.98712, 2.3962, 6.1671");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21943, 0.24893, 0.32111, 0.48603, 0.84499, 1.6170, 3.3208", \
-                        "0.21938, 0.24896, 0.32114, 0.48607, 0.84500, 1.6170, 3.3208", \
-                        "0.21948, 0.24906, 0.32117, 0.48612, 0.84501, 1.6170, 3.3204", \
-                        "0.21982, 0.24937, 0.32148, 0.48628, 0.84513, 1.6170, 3.3209", \
-                        "0.22055, 0.25016, 0.32210, 0.48668, 0.84536, 1.6171, 3.3209", \
-                        "0.22309, 0.25248, 0.32412, 0.48824, 0.84636, 1.6177, 3.3213", \
-                        "0.25447, 0.27789, 0.33941, 0.49627, 0.85096, 1.6206, 3.3228");
+                    values ("0.23286, 0.25953, 0.32578, 0.48132, 0.82889, 1.5938, 3.3131", \
+                        "0.23288, 0.25953, 0.32573, 0.48133, 0.82888, 1.5937, 3.3131", \
+                        "0.23293, 0.25958, 0.32581, 0.48132, 0.82890, 1.5937, 3.3132", \
+                        "0.23300, 0.25965, 0.32584, 0.48139, 0.82888, 1.5937, 3.3131", \
+                        "0.23345, 0.26012, 0.32632, 0.48170, 0.82901, 1.5938, 3.3130", \
+                        "0.23636, 0.26292, 0.32870, 0.48364, 0.83039, 1.5946, 3.3138", \
+                        "0.26635, 0.28808, 0.34586, 0.49415, 0.83706, 1.5990, 3.3169");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30119, 0.33147, 0.40796, 0.59899, 1.0890, 2.3834, 5.8337", \
-                        "0.30607, 0.33628, 0.41280, 0.60388, 1.0940, 2.3884, 5.8387", \
-                        "0.31838, 0.34838, 0.42471, 0.61584, 1.1064, 2.4011, 5.8516", \
-                        "0.35043, 0.38001, 0.45546, 0.64660, 1.1386, 2.4347, 5.8858", \
-                        "0.43594, 0.46499, 0.53959, 0.73022, 1.2240, 2.5228, 5.9756", \
-                        "0.64759, 0.67668, 0.75132, 0.94163, 1.4355, 2.7366, 6.1922", \
-                        "1.1124, 1.1444, 1.2248, 1.4231, 1.9238, 3.2294, 6.6894");
+                    values ("0.35222, 0.38462, 0.46839, 0.68298, 1.2399, 2.7125, 6.6366", \
+                        "0.35712, 0.38953, 0.47336, 0.68793, 1.2448, 2.7172, 6.6414", \
+                        "0.36945, 0.40173, 0.48546, 0.70001, 1.2569, 2.7293, 6.6533", \
+                        "0.40167, 0.43369, 0.51672, 0.73081, 1.2878, 2.7604, 6.6845", \
+                        "0.48843, 0.51991, 0.60189, 0.81446, 1.3708, 2.8434, 6.7674", \
+                        "0.70468, 0.73603, 0.81762, 1.0289, 1.5824, 3.0522, 6.9742", \
+                        "1.1865, 1.2202, 1.3063, 1.5235, 2.0800, 3.5461, 7.4608");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30168, 0.33652, 0.42142, 0.61851, 1.0624, 2.0507, 4.2502", \
-                        "0.30732, 0.34217, 0.42710, 0.62414, 1.0680, 2.0564, 4.2557", \
-                        "0.32172, 0.35672, 0.44181, 0.63903, 1.0829, 2.0712, 4.2705", \
-                        "0.36100, 0.39633, 0.48205, 0.68005, 1.1244, 2.1128, 4.3122", \
-                        "0.46516, 0.50072, 0.58733, 0.78689, 1.2326, 2.2217, 4.4215", \
-                        "0.72011, 0.75547, 0.84218, 1.0432, 1.4918, 2.4834, 4.6842", \
-                        "1.3124, 1.3476, 1.4342, 1.6358, 2.0876, 3.0850, 5.2913");
+                    values ("0.31877, 0.35043, 0.42950, 0.61793, 1.0507, 2.0271, 4.2201", \
+                        "0.32439, 0.35603, 0.43510, 0.62345, 1.0563, 2.0326, 4.2254", \
+                        "0.33910, 0.37082, 0.44988, 0.63832, 1.0712, 2.0475, 4.2400", \
+                        "0.37964, 0.41151, 0.49088, 0.67973, 1.1127, 2.0889, 4.2815", \
+                        "0.48577, 0.51794, 0.59792, 0.78768, 1.2213, 2.1980, 4.3908", \
+                        "0.74267, 0.77482, 0.85520, 1.0461, 1.4818, 2.4604, 4.6541", \
+                        "1.3343, 1.3673, 1.4486, 1.6415, 2.0806, 3.0636, 5.2620");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14133, 0.16779, 0.23815, 0.42771, 0.93733, 2.3012, 5.9450", \
-                        "0.14157, 0.16769, 0.23814, 0.42782, 0.93738, 2.3012, 5.9450", \
-                        "0.14174, 0.16781, 0.23828, 0.42774, 0.93742, 2.3012, 5.9450", \
-                        "0.14119, 0.16774, 0.23809, 0.42778, 0.93744, 2.3013, 5.9451", \
-                        "0.14183, 0.16799, 0.23848, 0.42796, 0.93747, 2.3013, 5.9450", \
-                        "0.14205, 0.16834, 0.23838, 0.42812, 0.93753, 2.3014, 5.9450", \
-                        "0.14671, 0.17200, 0.24193, 0.42902, 0.93754, 2.3014, 5.9452");
+                    values ("0.18417, 0.21258, 0.28909, 0.49485, 1.0471, 2.5245, 6.4717", \
+                        "0.18401, 0.21275, 0.28926, 0.49487, 1.0471, 2.5246, 6.4718", \
+                        "0.18410, 0.21240, 0.28903, 0.49485, 1.0471, 2.5245, 6.4718", \
+                        "0.18389, 0.21260, 0.28922, 0.49492, 1.0471, 2.5245, 6.4718", \
+                        "0.18441, 0.21296, 0.28916, 0.49497, 1.0470, 2.5244, 6.4718", \
+                        "0.18462, 0.21333, 0.28943, 0.49487, 1.0471, 2.5247, 6.4719", \
+                        "0.18856, 0.21648, 0.29206, 0.49542, 1.0472, 2.5248, 6.4719");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21873, 0.24843, 0.32070, 0.48578, 0.84477, 1.6168, 3.3207", \
-                        "0.21873, 0.24841, 0.32068, 0.48574, 0.84479, 1.6168, 3.3205", \
-                        "0.21874, 0.24844, 0.32072, 0.48574, 0.84476, 1.6168, 3.3204", \
-                        "0.21886, 0.24857, 0.32083, 0.48583, 0.84479, 1.6169, 3.3205", \
-                        "0.21943, 0.24913, 0.32129, 0.48616, 0.84497, 1.6168, 3.3205", \
-                        "0.22185, 0.25139, 0.32322, 0.48757, 0.84585, 1.6174, 3.3208", \
-                        "0.25386, 0.27717, 0.33875, 0.49563, 0.85045, 1.6202, 3.3224");
+                    values ("0.23155, 0.25824, 0.32468, 0.48039, 0.82810, 1.5931, 3.3122", \
+                        "0.23150, 0.25822, 0.32465, 0.48036, 0.82810, 1.5931, 3.3121", \
+                        "0.23149, 0.25822, 0.32463, 0.48037, 0.82810, 1.5930, 3.3126", \
+                        "0.23160, 0.25829, 0.32472, 0.48037, 0.82812, 1.5930, 3.3126", \
+                        "0.23226, 0.25894, 0.32529, 0.48077, 0.82830, 1.5931, 3.3122", \
+                        "0.23563, 0.26212, 0.32788, 0.48283, 0.82968, 1.5940, 3.3127", \
+                        "0.26642, 0.28805, 0.34564, 0.49361, 0.83639, 1.5982, 3.3163");
                 }
             }
         }

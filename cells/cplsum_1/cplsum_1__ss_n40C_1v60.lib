@@ -61,11 +61,11 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
             when : "!CIN&H";
         }
         leakage_power () {
-            value : 0.0087688;
+            value : 0.0087689;
             when : "CIN&!H";
         }
         leakage_power () {
-            value : 0.011549;
+            value : 0.011550;
             when : "CIN&H";
         }
         pg_pin ("VPWR") {
@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0072987;
-            rise_capacitance : 0.0049432;
-            fall_capacitance : 0.0096541;
+            capacitance : 0.0075874;
+            rise_capacitance : 0.0052771;
+            fall_capacitance : 0.0098977;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.00099377;
-            rise_capacitance : 0.00099404;
-            fall_capacitance : 0.00099349;
+            capacitance : 0.0011119;
+            rise_capacitance : 0.0011116;
+            fall_capacitance : 0.0011122;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00094225;
-            rise_capacitance : 0.00094211;
-            fall_capacitance : 0.00094239;
+            capacitance : 0.0010844;
+            rise_capacitance : 0.0010843;
+            fall_capacitance : 0.0010846;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.010955;
+            max_capacitance : 0.011269;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28304, 0.31262, 0.39089, 0.59467, 1.1245, 2.5283, 6.2753", \
-                        "0.28828, 0.31785, 0.39612, 0.60020, 1.1305, 2.5342, 6.2808", \
-                        "0.30070, 0.33014, 0.40808, 0.61204, 1.1432, 2.5474, 6.2938", \
-                        "0.32680, 0.35566, 0.43242, 0.63540, 1.1684, 2.5752, 6.3223", \
-                        "0.38617, 0.41469, 0.49071, 0.69262, 1.2266, 2.6371, 6.3864", \
-                        "0.55473, 0.58129, 0.65249, 0.84064, 1.3585, 2.7714, 6.5246", \
-                        "1.0341, 1.0777, 1.1755, 1.3763, 1.8789, 3.2025, 6.8223");
+                    values ("0.32671, 0.35712, 0.43735, 0.65009, 1.2239, 2.7752, 6.9377", \
+                        "0.33220, 0.36266, 0.44307, 0.65630, 1.2304, 2.7815, 6.9436", \
+                        "0.34500, 0.37550, 0.45619, 0.67017, 1.2450, 2.7957, 6.9571", \
+                        "0.36997, 0.40054, 0.48169, 0.69727, 1.2741, 2.8250, 6.9855", \
+                        "0.42537, 0.45636, 0.53863, 0.75665, 1.3367, 2.8893, 7.0489", \
+                        "0.61796, 0.64674, 0.72296, 0.92451, 1.4719, 3.0270, 7.1866", \
+                        "1.1310, 1.1684, 1.2556, 1.4615, 1.9994, 3.4210, 7.4817");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.81611, 0.89635, 1.0856, 1.5188, 2.4889, 4.6266, 9.3523", \
-                        "0.82177, 0.90231, 1.0919, 1.5249, 2.4947, 4.6323, 9.3581", \
-                        "0.83708, 0.91808, 1.1083, 1.5414, 2.5106, 4.6475, 9.3731", \
-                        "0.87589, 0.95726, 1.1485, 1.5825, 2.5507, 4.6867, 9.4117", \
-                        "0.96807, 1.0494, 1.2420, 1.6784, 2.6472, 4.7822, 9.5062", \
-                        "1.1783, 1.2597, 1.4539, 1.8953, 2.8683, 5.0031, 9.7260", \
-                        "1.6240, 1.7060, 1.9029, 2.3499, 3.3306, 5.4704, 10.194");
+                    values ("0.77266, 0.84062, 1.0098, 1.4116, 2.3249, 4.3605, 8.9123", \
+                        "0.77992, 0.84791, 1.0171, 1.4187, 2.3318, 4.3671, 8.9189", \
+                        "0.79786, 0.86605, 1.0354, 1.4367, 2.3492, 4.3841, 8.9357", \
+                        "0.83970, 0.90823, 1.0781, 1.4793, 2.3909, 4.4249, 8.9761", \
+                        "0.93499, 1.0041, 1.1751, 1.5773, 2.4883, 4.5210, 9.0713", \
+                        "1.1516, 1.2213, 1.3937, 1.7983, 2.7106, 4.7423, 9.2913", \
+                        "1.6045, 1.6749, 1.8485, 2.2555, 3.1709, 5.2040, 9.7523");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14729, 0.18022, 0.26941, 0.50806, 1.1470, 2.8540, 7.4129", \
-                        "0.14726, 0.18027, 0.26943, 0.50806, 1.1470, 2.8540, 7.4129", \
-                        "0.14726, 0.18051, 0.26943, 0.50812, 1.1470, 2.8540, 7.4129", \
-                        "0.14712, 0.18037, 0.26940, 0.50811, 1.1470, 2.8540, 7.4130", \
-                        "0.14707, 0.18033, 0.26946, 0.50806, 1.1470, 2.8540, 7.4129", \
-                        "0.14836, 0.18132, 0.26974, 0.50821, 1.1471, 2.8541, 7.4129", \
-                        "0.22349, 0.25429, 0.32121, 0.51654, 1.1474, 2.8541, 7.4129");
+                    values ("0.19816, 0.23350, 0.32879, 0.58387, 1.2669, 3.0920, 7.9664", \
+                        "0.19808, 0.23359, 0.32878, 0.58384, 1.2669, 3.0920, 7.9663", \
+                        "0.19823, 0.23361, 0.32880, 0.58390, 1.2669, 3.0920, 7.9664", \
+                        "0.19826, 0.23349, 0.32871, 0.58395, 1.2669, 3.0919, 7.9664", \
+                        "0.19820, 0.23365, 0.32881, 0.58399, 1.2669, 3.0920, 7.9664", \
+                        "0.19894, 0.23410, 0.32912, 0.58402, 1.2669, 3.0920, 7.9664", \
+                        "0.25208, 0.27788, 0.35263, 0.58459, 1.2669, 3.0922, 7.9664");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63568, 0.72295, 0.93341, 1.4062, 2.4199, 4.5560, 9.0817", \
-                        "0.63557, 0.72317, 0.93339, 1.4062, 2.4199, 4.5560, 9.0818", \
-                        "0.63567, 0.72311, 0.93328, 1.4060, 2.4198, 4.5561, 9.0817", \
-                        "0.63557, 0.72291, 0.93320, 1.4059, 2.4197, 4.5559, 9.0818", \
-                        "0.63532, 0.72302, 0.93317, 1.4060, 2.4195, 4.5558, 9.0817", \
-                        "0.63805, 0.72289, 0.93311, 1.4059, 2.4194, 4.5558, 9.0814", \
-                        "0.79825, 0.84444, 0.99305, 1.4064, 2.4198, 4.5558, 9.0813");
+                    values ("0.62102, 0.69263, 0.87007, 1.2822, 2.1927, 4.1608, 8.4149", \
+                        "0.62051, 0.69254, 0.87007, 1.2820, 2.1927, 4.1608, 8.4148", \
+                        "0.62063, 0.69213, 0.86981, 1.2819, 2.1925, 4.1609, 8.4150", \
+                        "0.61985, 0.69171, 0.86917, 1.2814, 2.1923, 4.1608, 8.4148", \
+                        "0.61949, 0.69183, 0.86897, 1.2809, 2.1918, 4.1604, 8.4147", \
+                        "0.64464, 0.71188, 0.88030, 1.2864, 2.1939, 4.1608, 8.4145", \
+                        "0.76111, 0.83243, 0.99810, 1.3751, 2.2382, 4.1842, 8.4292");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020712, 0.022321, 0.026533, 0.037544, 0.066282, 0.14330, 0.33071", \
-                        "0.020644, 0.022187, 0.026343, 0.037286, 0.066111, 0.14329, 0.33072", \
-                        "0.020754, 0.022276, 0.026330, 0.037203, 0.066026, 0.14327, 0.33079", \
-                        "0.021627, 0.023101, 0.027093, 0.037880, 0.066671, 0.14345, 0.33126", \
-                        "0.024724, 0.026174, 0.030122, 0.040826, 0.069563, 0.14485, 0.33327", \
-                        "0.031746, 0.033376, 0.037652, 0.048694, 0.077643, 0.15314, 0.33895", \
-                        "0.045283, 0.047409, 0.052780, 0.065763, 0.096566, 0.17322, 0.35956");
+                    values ("0.023989, 0.025650, 0.029980, 0.041122, 0.070021, 0.14390, 0.32048", \
+                        "0.023825, 0.025462, 0.029754, 0.040890, 0.069856, 0.14381, 0.32055", \
+                        "0.023834, 0.025432, 0.029657, 0.040742, 0.069766, 0.14387, 0.32072", \
+                        "0.024511, 0.026079, 0.030240, 0.041246, 0.070256, 0.14453, 0.32133", \
+                        "0.027333, 0.028874, 0.032985, 0.043916, 0.072849, 0.14723, 0.32353", \
+                        "0.034431, 0.036063, 0.040322, 0.051392, 0.080403, 0.15497, 0.33095", \
+                        "0.048893, 0.050896, 0.055964, 0.068354, 0.098502, 0.17398, 0.35163");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018471, 0.017464, 0.014696, 0.0070357, -0.013339, -0.067846, -0.21310", \
-                        "0.018343, 0.017323, 0.014545, 0.0069074, -0.013513, -0.067970, -0.21323", \
-                        "0.018163, 0.017159, 0.014395, 0.0067626, -0.013636, -0.068146, -0.21340", \
-                        "0.017973, 0.016990, 0.014238, 0.0066306, -0.013793, -0.068290, -0.21356", \
-                        "0.017835, 0.016843, 0.014093, 0.0065288, -0.013879, -0.068366, -0.21366", \
-                        "0.017671, 0.016672, 0.013923, 0.0064115, -0.013925, -0.068391, -0.21369", \
-                        "0.017490, 0.016483, 0.013732, 0.0062474, -0.014004, -0.068376, -0.21365");
+                    values ("0.017579, 0.016485, 0.013575, 0.0058605, -0.014588, -0.069010, -0.21421", \
+                        "0.017514, 0.016426, 0.013517, 0.0058023, -0.014650, -0.069074, -0.21428", \
+                        "0.017464, 0.016375, 0.013474, 0.0057573, -0.014703, -0.069135, -0.21434", \
+                        "0.017427, 0.016344, 0.013454, 0.0057435, -0.014728, -0.069177, -0.21440", \
+                        "0.017377, 0.016308, 0.013437, 0.0057507, -0.014719, -0.069180, -0.21442", \
+                        "0.017321, 0.016258, 0.013407, 0.0057647, -0.014671, -0.069157, -0.21441", \
+                        "0.017243, 0.016185, 0.013347, 0.0057363, -0.014641, -0.069090, -0.21436");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28304, 0.31262, 0.39089, 0.59467, 1.1245, 2.5283, 6.2753", \
-                        "0.28828, 0.31785, 0.39612, 0.60020, 1.1305, 2.5342, 6.2808", \
-                        "0.30070, 0.33014, 0.40808, 0.61204, 1.1432, 2.5474, 6.2938", \
-                        "0.32680, 0.35566, 0.43242, 0.63540, 1.1684, 2.5752, 6.3223", \
-                        "0.38617, 0.41469, 0.49071, 0.69262, 1.2266, 2.6371, 6.3864", \
-                        "0.52317, 0.55111, 0.62594, 0.82591, 1.3585, 2.7714, 6.5246", \
-                        "0.80304, 0.83074, 0.90551, 1.1070, 1.6437, 3.0618, 6.8223");
+                    values ("0.32671, 0.35712, 0.43735, 0.65009, 1.2239, 2.7752, 6.9377", \
+                        "0.33220, 0.36266, 0.44307, 0.65630, 1.2304, 2.7815, 6.9436", \
+                        "0.34500, 0.37550, 0.45619, 0.67017, 1.2450, 2.7957, 6.9571", \
+                        "0.36997, 0.40054, 0.48169, 0.69727, 1.2741, 2.8250, 6.9855", \
+                        "0.42537, 0.45636, 0.53863, 0.75665, 1.3367, 2.8893, 7.0489", \
+                        "0.55551, 0.58669, 0.66943, 0.88891, 1.4719, 3.0270, 7.1866", \
+                        "0.82381, 0.85588, 0.94084, 1.1645, 1.7557, 3.3185, 7.4817");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.81611, 0.89635, 1.0856, 1.5188, 2.4889, 4.6266, 9.3523", \
-                        "0.82177, 0.90231, 1.0919, 1.5249, 2.4947, 4.6323, 9.3581", \
-                        "0.83708, 0.91808, 1.1083, 1.5414, 2.5106, 4.6475, 9.3731", \
-                        "0.87589, 0.95726, 1.1485, 1.5825, 2.5507, 4.6867, 9.4117", \
-                        "0.96807, 1.0494, 1.2420, 1.6784, 2.6472, 4.7822, 9.5062", \
-                        "1.1783, 1.2597, 1.4539, 1.8953, 2.8683, 5.0031, 9.7260", \
-                        "1.6240, 1.7060, 1.9029, 2.3499, 3.3306, 5.4704, 10.194");
+                    values ("0.77266, 0.84062, 1.0098, 1.4116, 2.3249, 4.3605, 8.9123", \
+                        "0.77992, 0.84791, 1.0171, 1.4187, 2.3318, 4.3671, 8.9189", \
+                        "0.79786, 0.86605, 1.0354, 1.4367, 2.3492, 4.3841, 8.9357", \
+                        "0.83970, 0.90823, 1.0781, 1.4793, 2.3909, 4.4249, 8.9761", \
+                        "0.93499, 1.0041, 1.1751, 1.5773, 2.4883, 4.5210, 9.0713", \
+                        "1.1516, 1.2213, 1.3937, 1.7983, 2.7106, 4.7423, 9.2913", \
+                        "1.6045, 1.6749, 1.8485, 2.2555, 3.1709, 5.2040, 9.7523");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14729, 0.18022, 0.26941, 0.50806, 1.1470, 2.8540, 7.4129", \
-                        "0.14726, 0.18027, 0.26943, 0.50806, 1.1470, 2.8540, 7.4129", \
-                        "0.14726, 0.18051, 0.26943, 0.50812, 1.1470, 2.8540, 7.4129", \
-                        "0.14712, 0.18037, 0.26940, 0.50811, 1.1470, 2.8540, 7.4130", \
-                        "0.14707, 0.18033, 0.26946, 0.50806, 1.1470, 2.8540, 7.4129", \
-                        "0.14836, 0.18132, 0.26974, 0.50821, 1.1471, 2.8541, 7.4129", \
-                        "0.15242, 0.18497, 0.27266, 0.50980, 1.1474, 2.8541, 7.4129");
+                    values ("0.19816, 0.23350, 0.32879, 0.58387, 1.2669, 3.0920, 7.9664", \
+                        "0.19808, 0.23359, 0.32878, 0.58384, 1.2669, 3.0920, 7.9663", \
+                        "0.19823, 0.23361, 0.32880, 0.58390, 1.2669, 3.0920, 7.9664", \
+                        "0.19826, 0.23349, 0.32871, 0.58395, 1.2669, 3.0919, 7.9664", \
+                        "0.19820, 0.23365, 0.32881, 0.58399, 1.2669, 3.0920, 7.9664", \
+                        "0.19894, 0.23410, 0.32912, 0.58402, 1.2669, 3.0920, 7.9664", \
+                        "0.20167, 0.23623, 0.33053, 0.58459, 1.2669, 3.0922, 7.9664");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63568, 0.72295, 0.93341, 1.4062, 2.4199, 4.5560, 9.0817", \
-                        "0.63557, 0.72317, 0.93339, 1.4062, 2.4199, 4.5560, 9.0818", \
-                        "0.63567, 0.72311, 0.93328, 1.4060, 2.4198, 4.5561, 9.0817", \
-                        "0.63557, 0.72291, 0.93320, 1.4059, 2.4197, 4.5559, 9.0818", \
-                        "0.63532, 0.72302, 0.93317, 1.4060, 2.4195, 4.5558, 9.0817", \
-                        "0.63496, 0.72289, 0.93311, 1.4059, 2.4194, 4.5558, 9.0814", \
-                        "0.63555, 0.72330, 0.93388, 1.4064, 2.4198, 4.5558, 9.0813");
+                    values ("0.62102, 0.69263, 0.87007, 1.2822, 2.1927, 4.1608, 8.4149", \
+                        "0.62051, 0.69254, 0.87007, 1.2820, 2.1927, 4.1608, 8.4148", \
+                        "0.62063, 0.69213, 0.86981, 1.2819, 2.1925, 4.1609, 8.4150", \
+                        "0.61985, 0.69171, 0.86917, 1.2814, 2.1923, 4.1608, 8.4148", \
+                        "0.61949, 0.69183, 0.86897, 1.2809, 2.1918, 4.1604, 8.4147", \
+                        "0.61982, 0.69165, 0.86886, 1.2805, 2.1913, 4.1601, 8.4145", \
+                        "0.62160, 0.69311, 0.86996, 1.2810, 2.1915, 4.1601, 8.4141");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17166, 0.19921, 0.27245, 0.46326, 0.96115, 2.2788, 5.7904", \
-                        "0.17783, 0.20502, 0.27755, 0.46784, 0.96623, 2.2847, 5.7967", \
-                        "0.19297, 0.21976, 0.29144, 0.48076, 0.97926, 2.2989, 5.8119", \
-                        "0.23012, 0.25644, 0.32738, 0.51589, 1.0140, 2.3345, 5.8488", \
-                        "0.32588, 0.35193, 0.42229, 0.60995, 1.1076, 2.4282, 5.9437", \
-                        "0.55473, 0.58129, 0.65249, 0.84064, 1.3383, 2.6593, 6.1756", \
-                        "1.0341, 1.0777, 1.1755, 1.3763, 1.8789, 3.2025, 6.7203");
+                    values ("0.23755, 0.26735, 0.34565, 0.54983, 1.0847, 2.5018, 6.2793", \
+                        "0.24295, 0.27249, 0.35036, 0.55437, 1.0898, 2.5077, 6.2856", \
+                        "0.25715, 0.28632, 0.36346, 0.56678, 1.1026, 2.5217, 6.3005", \
+                        "0.29345, 0.32229, 0.39873, 0.60110, 1.1366, 2.5568, 6.3371", \
+                        "0.38841, 0.41698, 0.49290, 0.69442, 1.2290, 2.6494, 6.4311", \
+                        "0.61796, 0.64674, 0.72296, 0.92451, 1.4588, 2.8788, 6.6613", \
+                        "1.1310, 1.1684, 1.2556, 1.4615, 1.9994, 3.4210, 7.2042");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.62588, 0.70941, 0.90756, 1.3554, 2.3390, 4.4857, 9.2170", \
-                        "0.62413, 0.70824, 0.90690, 1.3548, 2.3385, 4.4852, 9.2165", \
-                        "0.62180, 0.70685, 0.90679, 1.3557, 2.3399, 4.4868, 9.2182", \
-                        "0.61786, 0.70413, 0.90655, 1.3582, 2.3443, 4.4921, 9.2239", \
-                        "0.61439, 0.70120, 0.90584, 1.3612, 2.3496, 4.4980, 9.2299", \
-                        "0.63772, 0.72165, 0.92384, 1.3787, 2.3664, 4.5111, 9.2369", \
-                        "0.68990, 0.79087, 1.0123, 1.4548, 2.4288, 4.5607, 9.2693");
+                    values ("0.67770, 0.74599, 0.91458, 1.3129, 2.2199, 4.2474, 8.7914", \
+                        "0.67513, 0.74316, 0.91135, 1.3094, 2.2161, 4.2435, 8.7874", \
+                        "0.67238, 0.74032, 0.90846, 1.3066, 2.2133, 4.2407, 8.7845", \
+                        "0.67391, 0.74246, 0.91193, 1.3117, 2.2196, 4.2476, 8.7916", \
+                        "0.68572, 0.75566, 0.92815, 1.3324, 2.2444, 4.2753, 8.8215", \
+                        "0.71993, 0.79155, 0.96799, 1.3794, 2.3004, 4.3396, 8.8930", \
+                        "0.74286, 0.82788, 1.0305, 1.4707, 2.4118, 4.4712, 9.0439");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13243, 0.16733, 0.25903, 0.49885, 1.1350, 2.8335, 7.3695", \
-                        "0.13263, 0.16735, 0.25894, 0.49887, 1.1350, 2.8336, 7.3695", \
-                        "0.13235, 0.16710, 0.25886, 0.49888, 1.1350, 2.8335, 7.3695", \
-                        "0.13233, 0.16693, 0.25865, 0.49886, 1.1350, 2.8335, 7.3695", \
-                        "0.13202, 0.16671, 0.25866, 0.49877, 1.1350, 2.8336, 7.3695", \
-                        "0.14481, 0.17575, 0.26066, 0.49899, 1.1351, 2.8336, 7.3695", \
-                        "0.22349, 0.25429, 0.32121, 0.51654, 1.1351, 2.8336, 7.3695");
+                    values ("0.19061, 0.22573, 0.32004, 0.57372, 1.2521, 3.0636, 7.9013", \
+                        "0.19064, 0.22565, 0.32016, 0.57377, 1.2520, 3.0637, 7.9014", \
+                        "0.19069, 0.22579, 0.32020, 0.57373, 1.2521, 3.0636, 7.9014", \
+                        "0.19083, 0.22602, 0.32028, 0.57371, 1.2521, 3.0636, 7.9014", \
+                        "0.19098, 0.22595, 0.32033, 0.57382, 1.2520, 3.0637, 7.9015", \
+                        "0.19287, 0.22657, 0.32018, 0.57388, 1.2520, 3.0637, 7.9015", \
+                        "0.25208, 0.27788, 0.35263, 0.57943, 1.2521, 3.0638, 7.9015");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63401, 0.72203, 0.93246, 1.4054, 2.4192, 4.5551, 9.0808", \
-                        "0.63415, 0.72175, 0.93235, 1.4055, 2.4191, 4.5551, 9.0809", \
-                        "0.63441, 0.72194, 0.93234, 1.4056, 2.4193, 4.5552, 9.0810", \
-                        "0.63476, 0.72235, 0.93292, 1.4057, 2.4193, 4.5552, 9.0810", \
-                        "0.63294, 0.72082, 0.93188, 1.4053, 2.4189, 4.5548, 9.0806", \
-                        "0.63805, 0.71595, 0.91676, 1.3955, 2.4139, 4.5521, 9.0787", \
-                        "0.79825, 0.84444, 0.99305, 1.4000, 2.3791, 4.5353, 9.0688");
+                    values ("0.61163, 0.68356, 0.86035, 1.2725, 2.1843, 4.1542, 8.4095", \
+                        "0.61139, 0.68297, 0.86015, 1.2725, 2.1843, 4.1542, 8.4095", \
+                        "0.61114, 0.68280, 0.85994, 1.2722, 2.1842, 4.1541, 8.4094", \
+                        "0.61116, 0.68325, 0.86010, 1.2724, 2.1842, 4.1540, 8.4095", \
+                        "0.61381, 0.68535, 0.86248, 1.2745, 2.1858, 4.1551, 8.4104", \
+                        "0.64464, 0.71188, 0.88030, 1.2864, 2.1939, 4.1608, 8.4143", \
+                        "0.76111, 0.83243, 0.99810, 1.3751, 2.2382, 4.1842, 8.4292");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.25553, 0.28418, 0.35951, 0.55778, 1.0839, 2.4874, 6.2349", \
-                        "0.26072, 0.28929, 0.36460, 0.56307, 1.0894, 2.4929, 6.2404", \
-                        "0.27250, 0.30082, 0.37605, 0.57499, 1.1022, 2.5063, 6.2539", \
-                        "0.30115, 0.32944, 0.40468, 0.60443, 1.1335, 2.5390, 6.2873", \
-                        "0.37607, 0.40410, 0.47878, 0.67802, 1.2077, 2.6149, 6.3643", \
-                        "0.53705, 0.56479, 0.63876, 0.83703, 1.3660, 2.7742, 6.5252", \
-                        "0.86599, 0.89346, 0.96751, 1.1682, 1.7029, 3.1168, 6.8724");
+                    values ("0.30431, 0.33575, 0.41891, 0.63895, 1.2240, 2.7850, 6.9528", \
+                        "0.30976, 0.34118, 0.42440, 0.64449, 1.2295, 2.7903, 6.9581", \
+                        "0.32247, 0.35380, 0.43691, 0.65714, 1.2423, 2.8031, 6.9707", \
+                        "0.35342, 0.38456, 0.46743, 0.68766, 1.2733, 2.8343, 7.0018", \
+                        "0.43141, 0.46238, 0.54478, 0.76424, 1.3494, 2.9103, 7.0776", \
+                        "0.59990, 0.63078, 0.71318, 0.93205, 1.5158, 3.0752, 7.2413", \
+                        "0.94482, 0.97644, 1.0606, 1.2838, 1.8727, 3.4339, 7.5985");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.67434, 0.75347, 0.94483, 1.3856, 2.3635, 4.5061, 9.2344", \
-                        "0.67926, 0.75856, 0.95028, 1.3913, 2.3695, 4.5121, 9.2405", \
-                        "0.69256, 0.77234, 0.96490, 1.4069, 2.3856, 4.5285, 9.2569", \
-                        "0.73045, 0.81121, 1.0056, 1.4496, 2.4297, 4.5732, 9.3018", \
-                        "0.83397, 0.91602, 1.1133, 1.5610, 2.5438, 4.6884, 9.4177", \
-                        "1.0990, 1.1818, 1.3809, 1.8325, 2.8197, 4.9671, 9.6967", \
-                        "1.7345, 1.8180, 2.0187, 2.4735, 3.4659, 5.6184, 10.351");
+                    values ("0.67835, 0.74724, 0.91787, 1.3204, 2.2324, 4.2645, 8.8124", \
+                        "0.68303, 0.75200, 0.92285, 1.3256, 2.2377, 4.2698, 8.8178", \
+                        "0.69515, 0.76437, 0.93571, 1.3391, 2.2515, 4.2838, 8.8318", \
+                        "0.73100, 0.80068, 0.97287, 1.3774, 2.2906, 4.3233, 8.8713", \
+                        "0.83567, 0.90573, 1.0789, 1.4847, 2.3993, 4.4326, 8.9809", \
+                        "1.1057, 1.1761, 1.3497, 1.7569, 2.6732, 4.7078, 9.2562", \
+                        "1.7477, 1.8185, 1.9932, 2.4022, 3.3210, 5.3584, 9.9087");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14707, 0.18044, 0.26932, 0.50807, 1.1470, 2.8540, 7.4130", \
-                        "0.14727, 0.18027, 0.26939, 0.50809, 1.1470, 2.8540, 7.4129", \
-                        "0.14724, 0.18046, 0.26924, 0.50805, 1.1470, 2.8540, 7.4130", \
-                        "0.14712, 0.18053, 0.26933, 0.50800, 1.1470, 2.8540, 7.4130", \
-                        "0.14706, 0.18022, 0.26950, 0.50813, 1.1470, 2.8540, 7.4129", \
-                        "0.14839, 0.18155, 0.26989, 0.50825, 1.1469, 2.8540, 7.4130", \
-                        "0.15071, 0.18358, 0.27187, 0.51017, 1.1474, 2.8540, 7.4131");
+                    values ("0.19816, 0.23349, 0.32878, 0.58393, 1.2669, 3.0919, 7.9664", \
+                        "0.19815, 0.23364, 0.32869, 0.58391, 1.2669, 3.0920, 7.9664", \
+                        "0.19821, 0.23369, 0.32866, 0.58393, 1.2668, 3.0920, 7.9664", \
+                        "0.19831, 0.23361, 0.32876, 0.58386, 1.2669, 3.0920, 7.9664", \
+                        "0.19795, 0.23360, 0.32876, 0.58388, 1.2669, 3.0920, 7.9664", \
+                        "0.19916, 0.23430, 0.32896, 0.58402, 1.2669, 3.0921, 7.9664", \
+                        "0.20148, 0.23660, 0.33158, 0.58567, 1.2670, 3.0922, 7.9664");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63646, 0.72359, 0.93401, 1.4070, 2.4206, 4.5564, 9.0821", \
-                        "0.63607, 0.72356, 0.93404, 1.4070, 2.4204, 4.5565, 9.0822", \
-                        "0.63627, 0.72365, 0.93419, 1.4071, 2.4206, 4.5564, 9.0821", \
-                        "0.63619, 0.72386, 0.93440, 1.4072, 2.4206, 4.5565, 9.0821", \
-                        "0.63687, 0.72440, 0.93463, 1.4074, 2.4207, 4.5564, 9.0822", \
-                        "0.63676, 0.72460, 0.93489, 1.4078, 2.4209, 4.5566, 9.0820", \
-                        "0.63756, 0.72525, 0.93577, 1.4086, 2.4215, 4.5566, 9.0822");
+                    values ("0.61638, 0.68800, 0.86525, 1.2772, 2.1885, 4.1576, 8.4123", \
+                        "0.61645, 0.68808, 0.86529, 1.2773, 2.1885, 4.1576, 8.4123", \
+                        "0.61663, 0.68821, 0.86544, 1.2774, 2.1885, 4.1575, 8.4123", \
+                        "0.61681, 0.68854, 0.86583, 1.2774, 2.1885, 4.1577, 8.4122", \
+                        "0.61713, 0.68917, 0.86627, 1.2778, 2.1886, 4.1574, 8.4121", \
+                        "0.61792, 0.68995, 0.86678, 1.2784, 2.1890, 4.1576, 8.4123", \
+                        "0.62075, 0.69235, 0.86914, 1.2802, 2.1904, 4.1585, 8.4126");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018244, 0.019800, 0.023940, 0.034970, 0.064498, 0.14198, 0.32980", \
-                        "0.018253, 0.019805, 0.023949, 0.034999, 0.064547, 0.14205, 0.32991", \
-                        "0.018299, 0.019830, 0.023976, 0.035091, 0.064730, 0.14230, 0.33027", \
-                        "0.018684, 0.020226, 0.024403, 0.035634, 0.065460, 0.14320, 0.33143", \
-                        "0.021042, 0.022569, 0.026708, 0.037919, 0.067836, 0.14583, 0.33460", \
-                        "0.026756, 0.028262, 0.032363, 0.043515, 0.073406, 0.15175, 0.34184", \
-                        "0.038623, 0.040114, 0.044172, 0.055371, 0.085533, 0.16468, 0.35787");
+                    values ("0.018728, 0.020356, 0.024669, 0.036095, 0.066476, 0.14424, 0.32382", \
+                        "0.018766, 0.020393, 0.024712, 0.036141, 0.066517, 0.14429, 0.32392", \
+                        "0.018897, 0.020517, 0.024831, 0.036276, 0.066666, 0.14448, 0.32423", \
+                        "0.019452, 0.021061, 0.025363, 0.036824, 0.067265, 0.14518, 0.32522", \
+                        "0.021694, 0.023294, 0.027565, 0.038976, 0.069406, 0.14750, 0.32812", \
+                        "0.027063, 0.028661, 0.032935, 0.044317, 0.074657, 0.15308, 0.33512", \
+                        "0.038186, 0.039809, 0.044140, 0.055673, 0.086267, 0.16554, 0.35101");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010236, 0.0091957, 0.0063802, -0.0012075, -0.021542, -0.075920, -0.22115", \
-                        "0.010179, 0.0091427, 0.0063306, -0.0012564, -0.021589, -0.075964, -0.22119", \
-                        "0.010100, 0.0090663, 0.0062607, -0.0013163, -0.021639, -0.076009, -0.22124", \
-                        "0.0099978, 0.0089696, 0.0061803, -0.0013730, -0.021679, -0.076032, -0.22125", \
-                        "0.0098761, 0.0088559, 0.0060840, -0.0014343, -0.021697, -0.076022, -0.22122", \
-                        "0.0098684, 0.0088344, 0.0060615, -0.0014375, -0.021661, -0.075940, -0.22111", \
-                        "0.010129, 0.0090859, 0.0062905, -0.0012256, -0.021428, -0.075652, -0.22079");
+                    values ("0.0095459, 0.0084910, 0.0056663, -0.0019292, -0.022268, -0.076619, -0.22179", \
+                        "0.0094948, 0.0084409, 0.0056195, -0.0019730, -0.022310, -0.076660, -0.22183", \
+                        "0.0094158, 0.0083688, 0.0055463, -0.0020399, -0.022368, -0.076714, -0.22188", \
+                        "0.0093205, 0.0082743, 0.0054662, -0.0021071, -0.022421, -0.076757, -0.22192", \
+                        "0.0092516, 0.0082073, 0.0053996, -0.0021546, -0.022446, -0.076764, -0.22192", \
+                        "0.0093013, 0.0082558, 0.0054422, -0.0021127, -0.022389, -0.076685, -0.22181", \
+                        "0.0096050, 0.0085513, 0.0057301, -0.0018337, -0.022108, -0.076384, -0.22150");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19232, 0.21972, 0.29157, 0.47939, 0.97435, 2.2903, 5.8009", \
-                        "0.19761, 0.22488, 0.29656, 0.48438, 0.97960, 2.2958, 5.8067", \
-                        "0.20987, 0.23692, 0.30834, 0.49633, 0.99224, 2.3091, 5.8204", \
-                        "0.24084, 0.26759, 0.33866, 0.52654, 1.0231, 2.3410, 5.8529", \
-                        "0.30674, 0.33301, 0.40314, 0.59005, 1.0864, 2.4050, 5.9178", \
-                        "0.43488, 0.46112, 0.53111, 0.71792, 1.2146, 2.5342, 6.0482", \
-                        "0.68864, 0.71455, 0.78442, 0.97391, 1.4782, 2.8063, 6.3259");
+                    values ("0.22760, 0.25645, 0.33262, 0.53335, 1.0648, 2.4800, 6.2565", \
+                        "0.23267, 0.26146, 0.33761, 0.53844, 1.0702, 2.4855, 6.2622", \
+                        "0.24484, 0.27354, 0.34962, 0.55067, 1.0830, 2.4989, 6.2759", \
+                        "0.27557, 0.30413, 0.37999, 0.58110, 1.1141, 2.5308, 6.3083", \
+                        "0.33982, 0.36812, 0.44356, 0.64419, 1.1772, 2.5946, 6.3729", \
+                        "0.46393, 0.49255, 0.56859, 0.76982, 1.3038, 2.7223, 6.5018", \
+                        "0.70818, 0.73710, 0.81451, 1.0202, 1.5628, 2.9900, 6.7748");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.67434, 0.75347, 0.94483, 1.3856, 2.3635, 4.5061, 9.2344", \
-                        "0.67926, 0.75856, 0.95028, 1.3913, 2.3695, 4.5121, 9.2405", \
-                        "0.69256, 0.77234, 0.96490, 1.4069, 2.3856, 4.5285, 9.2569", \
-                        "0.73045, 0.81121, 1.0056, 1.4496, 2.4297, 4.5732, 9.3018", \
-                        "0.83397, 0.91602, 1.1133, 1.5610, 2.5438, 4.6884, 9.4177", \
-                        "1.0990, 1.1818, 1.3809, 1.8325, 2.8197, 4.9671, 9.6967", \
-                        "1.7345, 1.8180, 2.0187, 2.4735, 3.4659, 5.6184, 10.351");
+                    values ("0.67835, 0.74724, 0.91787, 1.3204, 2.2324, 4.2645, 8.8124", \
+                        "0.68303, 0.75200, 0.92285, 1.3256, 2.2377, 4.2698, 8.8178", \
+                        "0.69515, 0.76437, 0.93571, 1.3391, 2.2515, 4.2838, 8.8318", \
+                        "0.73100, 0.80068, 0.97287, 1.3774, 2.2906, 4.3233, 8.8713", \
+                        "0.83567, 0.90573, 1.0789, 1.4847, 2.3993, 4.4326, 8.9809", \
+                        "1.1057, 1.1761, 1.3497, 1.7569, 2.6732, 4.7078, 9.2562", \
+                        "1.7477, 1.8185, 1.9932, 2.4022, 3.3210, 5.3584, 9.9087");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13872, 0.17196, 0.26102, 0.49896, 1.1350, 2.8335, 7.3695", \
-                        "0.13844, 0.17195, 0.26102, 0.49902, 1.1350, 2.8336, 7.3695", \
-                        "0.13845, 0.17203, 0.26099, 0.49903, 1.1350, 2.8336, 7.3695", \
-                        "0.13853, 0.17211, 0.26100, 0.49898, 1.1350, 2.8336, 7.3695", \
-                        "0.13865, 0.17211, 0.26104, 0.49908, 1.1350, 2.8335, 7.3695", \
-                        "0.14068, 0.17376, 0.26243, 0.49950, 1.1350, 2.8336, 7.3695", \
-                        "0.14258, 0.17542, 0.26450, 0.50234, 1.1367, 2.8337, 7.3696");
+                    values ("0.18916, 0.22482, 0.31977, 0.57374, 1.2521, 3.0637, 7.9013", \
+                        "0.18915, 0.22492, 0.31981, 0.57371, 1.2521, 3.0636, 7.9015", \
+                        "0.18921, 0.22476, 0.31984, 0.57374, 1.2521, 3.0637, 7.9014", \
+                        "0.18941, 0.22488, 0.31987, 0.57369, 1.2520, 3.0637, 7.9015", \
+                        "0.18948, 0.22495, 0.31996, 0.57372, 1.2521, 3.0636, 7.9014", \
+                        "0.19122, 0.22675, 0.32133, 0.57414, 1.2521, 3.0636, 7.9015", \
+                        "0.19299, 0.22844, 0.32304, 0.57691, 1.2535, 3.0637, 7.9015");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63646, 0.72359, 0.93401, 1.4070, 2.4206, 4.5564, 9.0821", \
-                        "0.63607, 0.72356, 0.93404, 1.4070, 2.4204, 4.5565, 9.0822", \
-                        "0.63627, 0.72365, 0.93419, 1.4071, 2.4206, 4.5564, 9.0821", \
-                        "0.63619, 0.72386, 0.93440, 1.4072, 2.4206, 4.5565, 9.0821", \
-                        "0.63687, 0.72440, 0.93463, 1.4074, 2.4207, 4.5564, 9.0822", \
-                        "0.63676, 0.72460, 0.93489, 1.4078, 2.4209, 4.5566, 9.0820", \
-                        "0.63756, 0.72525, 0.93577, 1.4086, 2.4215, 4.5566, 9.0822");
+                    values ("0.61638, 0.68800, 0.86525, 1.2772, 2.1885, 4.1576, 8.4123", \
+                        "0.61645, 0.68808, 0.86529, 1.2773, 2.1885, 4.1576, 8.4123", \
+                        "0.61663, 0.68821, 0.86544, 1.2774, 2.1885, 4.1575, 8.4123", \
+                        "0.61681, 0.68854, 0.86583, 1.2774, 2.1885, 4.1577, 8.4122", \
+                        "0.61713, 0.68917, 0.86627, 1.2778, 2.1886, 4.1574, 8.4121", \
+                        "0.61792, 0.68995, 0.86678, 1.2784, 2.1890, 4.1576, 8.4123", \
+                        "0.62075, 0.69235, 0.86914, 1.2802, 2.1904, 4.1585, 8.4126");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.25553, 0.28418, 0.35951, 0.55778, 1.0839, 2.4874, 6.2349", \
-                        "0.26072, 0.28929, 0.36460, 0.56307, 1.0894, 2.4929, 6.2404", \
-                        "0.27250, 0.30082, 0.37605, 0.57499, 1.1022, 2.5063, 6.2539", \
-                        "0.30115, 0.32944, 0.40468, 0.60443, 1.1335, 2.5390, 6.2873", \
-                        "0.37607, 0.40410, 0.47878, 0.67802, 1.2077, 2.6149, 6.3643", \
-                        "0.53705, 0.56479, 0.63876, 0.83703, 1.3660, 2.7742, 6.5252", \
-                        "0.86599, 0.89346, 0.96751, 1.1682, 1.7029, 3.1168, 6.8724");
+                    values ("0.30431, 0.33575, 0.41891, 0.63895, 1.2240, 2.7850, 6.9528", \
+                        "0.30976, 0.34118, 0.42440, 0.64449, 1.2295, 2.7903, 6.9581", \
+                        "0.32247, 0.35380, 0.43691, 0.65714, 1.2423, 2.8031, 6.9707", \
+                        "0.35342, 0.38456, 0.46743, 0.68766, 1.2733, 2.8343, 7.0018", \
+                        "0.43141, 0.46238, 0.54478, 0.76424, 1.3494, 2.9103, 7.0776", \
+                        "0.59990, 0.63078, 0.71318, 0.93205, 1.5158, 3.0752, 7.2413", \
+                        "0.94482, 0.97644, 1.0606, 1.2838, 1.8727, 3.4339, 7.5985");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.65503, 0.73419, 0.92608, 1.3684, 2.3488, 4.4936, 9.2236", \
-                        "0.66136, 0.74056, 0.93245, 1.3747, 2.3550, 4.4998, 9.2298", \
-                        "0.67617, 0.75589, 0.94848, 1.3912, 2.3716, 4.5164, 9.2464", \
-                        "0.71524, 0.79622, 0.99088, 1.4354, 2.4166, 4.5616, 9.2917", \
-                        "0.82071, 0.90302, 1.1005, 1.5484, 2.5316, 4.6772, 9.4075", \
-                        "1.0885, 1.1712, 1.3704, 1.8219, 2.8089, 4.9563, 9.6865", \
-                        "1.7256, 1.8090, 2.0096, 2.4643, 3.4565, 5.6088, 10.342");
+                    values ("0.64769, 0.71625, 0.88664, 1.2894, 2.2017, 4.2339, 8.7817", \
+                        "0.65398, 0.72251, 0.89285, 1.2955, 2.2077, 4.2400, 8.7877", \
+                        "0.67005, 0.73868, 0.90917, 1.3119, 2.2241, 4.2563, 8.8040", \
+                        "0.71300, 0.78212, 0.95329, 1.3565, 2.2690, 4.3012, 8.8489", \
+                        "0.82436, 0.89412, 1.0666, 1.4712, 2.3844, 4.4168, 8.9646", \
+                        "1.0977, 1.1680, 1.3413, 1.7480, 2.6631, 4.6963, 9.2440", \
+                        "1.7412, 1.8119, 1.9865, 2.3954, 3.3139, 5.3500, 9.8996");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14707, 0.18044, 0.26932, 0.50807, 1.1470, 2.8540, 7.4130", \
-                        "0.14727, 0.18027, 0.26939, 0.50809, 1.1470, 2.8540, 7.4129", \
-                        "0.14724, 0.18046, 0.26924, 0.50805, 1.1470, 2.8540, 7.4130", \
-                        "0.14712, 0.18053, 0.26933, 0.50800, 1.1470, 2.8540, 7.4130", \
-                        "0.14706, 0.18022, 0.26950, 0.50813, 1.1470, 2.8540, 7.4129", \
-                        "0.14839, 0.18155, 0.26989, 0.50825, 1.1469, 2.8540, 7.4130", \
-                        "0.15071, 0.18358, 0.27187, 0.51017, 1.1474, 2.8540, 7.4131");
+                    values ("0.19816, 0.23349, 0.32878, 0.58393, 1.2669, 3.0919, 7.9664", \
+                        "0.19815, 0.23364, 0.32869, 0.58391, 1.2669, 3.0920, 7.9664", \
+                        "0.19821, 0.23369, 0.32866, 0.58393, 1.2668, 3.0920, 7.9664", \
+                        "0.19831, 0.23361, 0.32876, 0.58386, 1.2669, 3.0920, 7.9664", \
+                        "0.19795, 0.23360, 0.32876, 0.58388, 1.2669, 3.0920, 7.9664", \
+                        "0.19916, 0.23430, 0.32896, 0.58402, 1.2669, 3.0921, 7.9664", \
+                        "0.20148, 0.23660, 0.33158, 0.58567, 1.2670, 3.0922, 7.9664");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63327, 0.72095, 0.93176, 1.4050, 2.4187, 4.5548, 9.0808", \
-                        "0.63323, 0.72132, 0.93170, 1.4051, 2.4189, 4.5548, 9.0806", \
-                        "0.63367, 0.72088, 0.93172, 1.4050, 2.4189, 4.5548, 9.0808", \
-                        "0.63336, 0.72097, 0.93182, 1.4050, 2.4188, 4.5548, 9.0806", \
-                        "0.63369, 0.72144, 0.93203, 1.4051, 2.4187, 4.5547, 9.0806", \
-                        "0.63361, 0.72144, 0.93233, 1.4053, 2.4188, 4.5548, 9.0807", \
-                        "0.63461, 0.72254, 0.93300, 1.4060, 2.4193, 4.5549, 9.0807");
+                    values ("0.61548, 0.68715, 0.86445, 1.2767, 2.1878, 4.1569, 8.4115", \
+                        "0.61541, 0.68710, 0.86442, 1.2767, 2.1879, 4.1570, 8.4115", \
+                        "0.61563, 0.68706, 0.86449, 1.2768, 2.1878, 4.1568, 8.4115", \
+                        "0.61573, 0.68719, 0.86458, 1.2766, 2.1878, 4.1567, 8.4116", \
+                        "0.61566, 0.68792, 0.86489, 1.2767, 2.1879, 4.1568, 8.4115", \
+                        "0.61669, 0.68858, 0.86567, 1.2772, 2.1881, 4.1569, 8.4116", \
+                        "0.61974, 0.69127, 0.86814, 1.2792, 2.1894, 4.1576, 8.4118");
                 }
             }
         }

@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0082957;
-            rise_capacitance : 0.0052863;
-            fall_capacitance : 0.011305;
+            capacitance : 0.0087421;
+            rise_capacitance : 0.0056356;
+            fall_capacitance : 0.011848;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010395;
-            rise_capacitance : 0.0010400;
-            fall_capacitance : 0.0010389;
+            capacitance : 0.0011585;
+            rise_capacitance : 0.0011586;
+            fall_capacitance : 0.0011583;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00098956;
-            rise_capacitance : 0.00098972;
-            fall_capacitance : 0.00098939;
+            capacitance : 0.0011311;
+            rise_capacitance : 0.0011314;
+            fall_capacitance : 0.0011308;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.064818;
+            max_capacitance : 0.055800;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17531, 0.19312, 0.23909, 0.35606, 0.65483, 1.4402, 3.5323", \
-                        "0.17935, 0.19714, 0.24307, 0.36010, 0.65906, 1.4444, 3.5365", \
-                        "0.18884, 0.20648, 0.25204, 0.36868, 0.66812, 1.4540, 3.5462", \
-                        "0.20946, 0.22672, 0.27149, 0.38737, 0.68776, 1.4755, 3.5686", \
-                        "0.26030, 0.27751, 0.32197, 0.43704, 0.73757, 1.5276, 3.6225", \
-                        "0.41972, 0.44149, 0.49206, 0.59913, 0.86244, 1.6458, 3.7444", \
-                        "0.77513, 0.80639, 0.88037, 1.0376, 1.3378, 2.0381, 4.0146");
+                    values ("0.21426, 0.23324, 0.28249, 0.41032, 0.75038, 1.6663, 4.1226", \
+                        "0.21845, 0.23745, 0.28681, 0.41491, 0.75513, 1.6709, 4.1271", \
+                        "0.22733, 0.24633, 0.29577, 0.42433, 0.76507, 1.6808, 4.1365", \
+                        "0.24468, 0.26367, 0.31335, 0.44296, 0.78520, 1.7012, 4.1565", \
+                        "0.29040, 0.30956, 0.35962, 0.49024, 0.83414, 1.7508, 4.2053", \
+                        "0.46396, 0.48448, 0.53326, 0.64535, 0.94492, 1.8631, 4.3165", \
+                        "0.82965, 0.86008, 0.93312, 1.0917, 1.4070, 2.1762, 4.5671");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16429, 0.17653, 0.20675, 0.28007, 0.45821, 0.89151, 1.9453", \
-                        "0.16879, 0.18106, 0.21130, 0.28467, 0.46280, 0.89605, 1.9498", \
-                        "0.18099, 0.19327, 0.22359, 0.29701, 0.47512, 0.90835, 1.9621", \
-                        "0.21186, 0.22414, 0.25456, 0.32820, 0.50643, 0.93968, 1.9932", \
-                        "0.28067, 0.29295, 0.32351, 0.39773, 0.57653, 1.0100, 2.0636", \
-                        "0.40193, 0.41430, 0.44506, 0.52013, 0.70153, 1.1371, 2.1927", \
-                        "0.61460, 0.62722, 0.65848, 0.73299, 0.91364, 1.3560, 2.4196");
+                    values ("0.17088, 0.18251, 0.21226, 0.28683, 0.47053, 0.91932, 2.0128", \
+                        "0.17613, 0.18776, 0.21755, 0.29212, 0.47580, 0.92453, 2.0180", \
+                        "0.18934, 0.20104, 0.23087, 0.30544, 0.48910, 0.93779, 2.0313", \
+                        "0.22107, 0.23282, 0.26281, 0.33752, 0.52110, 0.96964, 2.0629", \
+                        "0.29103, 0.30292, 0.33324, 0.40835, 0.59211, 1.0406, 2.1338", \
+                        "0.41485, 0.42691, 0.45757, 0.53323, 0.71777, 1.1665, 2.2601", \
+                        "0.62999, 0.64245, 0.67382, 0.75060, 0.93610, 1.3857, 2.4796");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.088584, 0.10681, 0.15519, 0.28521, 0.63391, 1.5665, 4.0578", \
-                        "0.088595, 0.10697, 0.15525, 0.28523, 0.63382, 1.5665, 4.0578", \
-                        "0.088918, 0.10680, 0.15518, 0.28525, 0.63389, 1.5666, 4.0576", \
-                        "0.088960, 0.10680, 0.15517, 0.28522, 0.63390, 1.5665, 4.0578", \
-                        "0.089916, 0.10759, 0.15534, 0.28507, 0.63401, 1.5666, 4.0577", \
-                        "0.11850, 0.13544, 0.17463, 0.28697, 0.63397, 1.5667, 4.0579", \
-                        "0.15728, 0.18218, 0.23921, 0.36019, 0.64276, 1.5668, 4.0577");
+                    values ("0.12266, 0.14291, 0.19670, 0.34084, 0.72810, 1.7634, 4.5294", \
+                        "0.12272, 0.14299, 0.19674, 0.34085, 0.72818, 1.7634, 4.5294", \
+                        "0.12285, 0.14291, 0.19676, 0.34086, 0.72801, 1.7635, 4.5294", \
+                        "0.12271, 0.14294, 0.19655, 0.34082, 0.72811, 1.7635, 4.5294", \
+                        "0.12352, 0.14337, 0.19683, 0.34103, 0.72821, 1.7636, 4.5295", \
+                        "0.14172, 0.15771, 0.20059, 0.34203, 0.72824, 1.7636, 4.5292", \
+                        "0.19296, 0.21647, 0.27276, 0.39571, 0.73193, 1.7637, 4.5294");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073850, 0.085963, 0.11694, 0.19262, 0.36894, 0.77354, 1.7209", \
-                        "0.073931, 0.086027, 0.11711, 0.19280, 0.36902, 0.77353, 1.7209", \
-                        "0.074951, 0.086996, 0.11770, 0.19308, 0.36918, 0.77358, 1.7210", \
-                        "0.079679, 0.091680, 0.12058, 0.19293, 0.36911, 0.77353, 1.7210", \
-                        "0.089874, 0.10203, 0.13225, 0.20114, 0.36912, 0.77352, 1.7209", \
-                        "0.11744, 0.12915, 0.15737, 0.22528, 0.38754, 0.77500, 1.7218", \
-                        "0.17650, 0.19103, 0.22328, 0.28997, 0.43895, 0.81541, 1.7297");
+                    values ("0.088825, 0.10090, 0.13175, 0.20732, 0.38604, 0.80393, 1.7974", \
+                        "0.088801, 0.10087, 0.13172, 0.20730, 0.38606, 0.80391, 1.7974", \
+                        "0.088732, 0.10082, 0.13167, 0.20725, 0.38604, 0.80386, 1.7975", \
+                        "0.089978, 0.10125, 0.13161, 0.20721, 0.38598, 0.80388, 1.7971", \
+                        "0.10181, 0.11290, 0.14208, 0.21552, 0.39049, 0.80582, 1.7983", \
+                        "0.12952, 0.13934, 0.16568, 0.23530, 0.41110, 0.81975, 1.8050", \
+                        "0.19492, 0.20633, 0.23372, 0.29681, 0.45645, 0.86086, 1.8344");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028132, 0.030693, 0.037373, 0.054901, 0.10249, 0.22713, 0.55821", \
-                        "0.028172, 0.030688, 0.037289, 0.054716, 0.10237, 0.22702, 0.55820", \
-                        "0.028995, 0.031446, 0.037897, 0.054782, 0.10228, 0.22703, 0.55813", \
-                        "0.032068, 0.034472, 0.040836, 0.057607, 0.10309, 0.22824, 0.55955", \
-                        "0.039856, 0.042473, 0.049189, 0.066234, 0.11047, 0.23351, 0.56529", \
-                        "0.056350, 0.059565, 0.067567, 0.086676, 0.13248, 0.24978, 0.58039", \
-                        "0.092802, 0.096701, 0.10640, 0.12938, 0.18146, 0.30306, 0.61508");
+                    values ("0.033693, 0.036269, 0.042947, 0.059989, 0.10403, 0.23112, 0.57459", \
+                        "0.033577, 0.036122, 0.042751, 0.059781, 0.10390, 0.23111, 0.57456", \
+                        "0.034058, 0.036552, 0.043087, 0.060054, 0.10427, 0.23123, 0.57464", \
+                        "0.036606, 0.039057, 0.045504, 0.062379, 0.10662, 0.23233, 0.57570", \
+                        "0.044087, 0.046624, 0.053193, 0.070165, 0.11446, 0.23691, 0.58025", \
+                        "0.060240, 0.063243, 0.070815, 0.089207, 0.13458, 0.25190, 0.59262", \
+                        "0.094179, 0.097829, 0.10704, 0.12913, 0.17990, 0.30066, 0.62190");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024004, 0.022695, 0.019176, 0.0095673, -0.016214, -0.084984, -0.26873", \
-                        "0.023749, 0.022473, 0.018941, 0.0093338, -0.016448, -0.085297, -0.26897", \
-                        "0.023467, 0.022182, 0.018667, 0.0090807, -0.016708, -0.085516, -0.26928", \
-                        "0.023233, 0.021949, 0.018446, 0.0088845, -0.016885, -0.085713, -0.26944", \
-                        "0.023118, 0.021828, 0.018333, 0.0088327, -0.016869, -0.085663, -0.26939", \
-                        "0.023540, 0.022226, 0.018714, 0.0092400, -0.016381, -0.085149, -0.26884", \
-                        "0.025246, 0.023901, 0.020331, 0.010822, -0.014755, -0.083447, -0.26716");
+                    values ("0.022855, 0.021462, 0.017763, 0.0079804, -0.017915, -0.086787, -0.27051", \
+                        "0.022746, 0.021356, 0.017661, 0.0078803, -0.018018, -0.086892, -0.27062", \
+                        "0.022657, 0.021273, 0.017588, 0.0078094, -0.018096, -0.086982, -0.27072", \
+                        "0.022619, 0.021246, 0.017579, 0.0078179, -0.018096, -0.086998, -0.27075", \
+                        "0.022690, 0.021330, 0.017690, 0.0079743, -0.017920, -0.086822, -0.27060", \
+                        "0.023224, 0.021864, 0.018236, 0.0085521, -0.017308, -0.086233, -0.27001", \
+                        "0.024924, 0.023556, 0.019917, 0.010228, -0.015614, -0.084546, -0.26840");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17531, 0.19312, 0.23909, 0.35606, 0.65483, 1.4402, 3.5323", \
-                        "0.17935, 0.19714, 0.24307, 0.36010, 0.65906, 1.4444, 3.5365", \
-                        "0.18884, 0.20648, 0.25204, 0.36868, 0.66812, 1.4540, 3.5462", \
-                        "0.20946, 0.22672, 0.27149, 0.38737, 0.68776, 1.4755, 3.5686", \
-                        "0.26030, 0.27751, 0.32197, 0.43704, 0.73757, 1.5276, 3.6225", \
-                        "0.36801, 0.38627, 0.43266, 0.55024, 0.85293, 1.6458, 3.7444", \
-                        "0.58239, 0.60262, 0.65340, 0.77961, 1.0966, 1.9049, 4.0146");
+                    values ("0.21426, 0.23324, 0.28249, 0.41032, 0.75038, 1.6663, 4.1226", \
+                        "0.21845, 0.23745, 0.28681, 0.41491, 0.75513, 1.6709, 4.1271", \
+                        "0.22733, 0.24633, 0.29577, 0.42433, 0.76507, 1.6808, 4.1365", \
+                        "0.24468, 0.26367, 0.31335, 0.44296, 0.78520, 1.7012, 4.1565", \
+                        "0.29040, 0.30956, 0.35962, 0.49024, 0.83414, 1.7508, 4.2053", \
+                        "0.39233, 0.41254, 0.46446, 0.59791, 0.94492, 1.8631, 4.3165", \
+                        "0.59632, 0.61852, 0.67509, 0.81778, 1.1793, 2.1104, 4.5671");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16429, 0.17653, 0.20675, 0.28007, 0.45821, 0.89151, 1.9453", \
-                        "0.16879, 0.18106, 0.21130, 0.28467, 0.46280, 0.89605, 1.9498", \
-                        "0.18099, 0.19327, 0.22359, 0.29701, 0.47512, 0.90835, 1.9621", \
-                        "0.21186, 0.22414, 0.25456, 0.32820, 0.50643, 0.93968, 1.9932", \
-                        "0.28067, 0.29295, 0.32351, 0.39773, 0.57653, 1.0100, 2.0636", \
-                        "0.40193, 0.41430, 0.44506, 0.52013, 0.70153, 1.1371, 2.1927", \
-                        "0.61460, 0.62722, 0.65848, 0.73299, 0.91364, 1.3560, 2.4196");
+                    values ("0.17088, 0.18251, 0.21226, 0.28683, 0.47053, 0.91932, 2.0128", \
+                        "0.17613, 0.18776, 0.21755, 0.29212, 0.47580, 0.92453, 2.0180", \
+                        "0.18934, 0.20104, 0.23087, 0.30544, 0.48910, 0.93779, 2.0313", \
+                        "0.22107, 0.23282, 0.26281, 0.33752, 0.52110, 0.96964, 2.0629", \
+                        "0.29103, 0.30292, 0.33324, 0.40835, 0.59211, 1.0406, 2.1338", \
+                        "0.41485, 0.42691, 0.45757, 0.53323, 0.71777, 1.1665, 2.2601", \
+                        "0.62999, 0.64245, 0.67382, 0.75060, 0.93610, 1.3857, 2.4796");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.088584, 0.10681, 0.15519, 0.28521, 0.63391, 1.5665, 4.0578", \
-                        "0.088595, 0.10697, 0.15525, 0.28523, 0.63382, 1.5665, 4.0578", \
-                        "0.088918, 0.10680, 0.15518, 0.28525, 0.63389, 1.5666, 4.0576", \
-                        "0.088960, 0.10680, 0.15517, 0.28522, 0.63390, 1.5665, 4.0578", \
-                        "0.089916, 0.10759, 0.15534, 0.28507, 0.63401, 1.5666, 4.0577", \
-                        "0.093678, 0.11100, 0.15821, 0.28697, 0.63397, 1.5667, 4.0579", \
-                        "0.099797, 0.11690, 0.16370, 0.29181, 0.63869, 1.5668, 4.0577");
+                    values ("0.12266, 0.14291, 0.19670, 0.34084, 0.72810, 1.7634, 4.5294", \
+                        "0.12272, 0.14299, 0.19674, 0.34085, 0.72818, 1.7634, 4.5294", \
+                        "0.12285, 0.14291, 0.19676, 0.34086, 0.72801, 1.7635, 4.5294", \
+                        "0.12271, 0.14294, 0.19655, 0.34082, 0.72811, 1.7635, 4.5294", \
+                        "0.12352, 0.14337, 0.19683, 0.34103, 0.72821, 1.7636, 4.5295", \
+                        "0.12645, 0.14617, 0.19872, 0.34203, 0.72824, 1.7636, 4.5292", \
+                        "0.13245, 0.15189, 0.20480, 0.34740, 0.73193, 1.7637, 4.5294");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073850, 0.085963, 0.11694, 0.19257, 0.36890, 0.77354, 1.7208", \
-                        "0.073879, 0.085934, 0.11693, 0.19255, 0.36890, 0.77353, 1.7208", \
-                        "0.073877, 0.085966, 0.11691, 0.19255, 0.36892, 0.77351, 1.7210", \
-                        "0.073904, 0.086011, 0.11695, 0.19254, 0.36890, 0.77347, 1.7208", \
-                        "0.074883, 0.086719, 0.11734, 0.19272, 0.36895, 0.77352, 1.7209", \
-                        "0.079618, 0.090801, 0.12031, 0.19525, 0.37158, 0.77500, 1.7218", \
-                        "0.089701, 0.099912, 0.12701, 0.19761, 0.37276, 0.78357, 1.7297");
+                    values ("0.088825, 0.10090, 0.13175, 0.20732, 0.38604, 0.80393, 1.7974", \
+                        "0.088801, 0.10087, 0.13172, 0.20730, 0.38606, 0.80391, 1.7974", \
+                        "0.088732, 0.10082, 0.13167, 0.20725, 0.38604, 0.80386, 1.7975", \
+                        "0.088734, 0.10077, 0.13161, 0.20721, 0.38598, 0.80388, 1.7971", \
+                        "0.089182, 0.10120, 0.13186, 0.20734, 0.38604, 0.80394, 1.7974", \
+                        "0.091665, 0.10329, 0.13337, 0.20841, 0.38676, 0.80446, 1.7977", \
+                        "0.098459, 0.10946, 0.13841, 0.21177, 0.38853, 0.80539, 1.7983");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10075, 0.11559, 0.15459, 0.25553, 0.51743, 1.2087, 3.0497", \
-                        "0.10660, 0.12126, 0.15989, 0.26052, 0.52254, 1.2142, 3.0554", \
-                        "0.12095, 0.13535, 0.17346, 0.27350, 0.53558, 1.2278, 3.0695", \
-                        "0.15674, 0.17089, 0.20846, 0.30779, 0.56962, 1.2625, 3.1050", \
-                        "0.24332, 0.25770, 0.29541, 0.39454, 0.65605, 1.3493, 3.1927", \
-                        "0.41972, 0.44149, 0.49206, 0.59913, 0.86244, 1.5562, 3.4006", \
-                        "0.77513, 0.80639, 0.88037, 1.0376, 1.3378, 2.0381, 3.8849");
+                    values ("0.13971, 0.15601, 0.19860, 0.30891, 0.59632, 1.3564, 3.3815", \
+                        "0.14472, 0.16088, 0.20324, 0.31347, 0.60119, 1.3617, 3.3870", \
+                        "0.15774, 0.17369, 0.21566, 0.32548, 0.61357, 1.3748, 3.4006", \
+                        "0.19174, 0.20745, 0.24894, 0.35825, 0.64633, 1.4084, 3.4353", \
+                        "0.27686, 0.29259, 0.33398, 0.44304, 0.73085, 1.4935, 3.5214", \
+                        "0.46396, 0.48448, 0.53326, 0.64535, 0.93460, 1.6979, 3.7270", \
+                        "0.82965, 0.86008, 0.93312, 1.0917, 1.4070, 2.1762, 4.2075");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091796, 0.10403, 0.13449, 0.20856, 0.38777, 0.82199, 1.8765", \
-                        "0.087771, 0.10013, 0.13076, 0.20506, 0.38447, 0.81887, 1.8733", \
-                        "0.083190, 0.095694, 0.12666, 0.20137, 0.38115, 0.81583, 1.8706", \
-                        "0.079403, 0.092634, 0.12368, 0.19855, 0.37865, 0.81367, 1.8685", \
-                        "0.068391, 0.083435, 0.11854, 0.19780, 0.37757, 0.81219, 1.8667", \
-                        "0.039248, 0.057115, 0.098680, 0.18689, 0.38041, 0.81644, 1.8700", \
-                        "-0.051979, -0.027792, 0.028966, 0.14343, 0.36562, 0.83715, 1.8984");
+                    values ("0.11313, 0.12496, 0.15505, 0.22977, 0.41294, 0.86041, 1.9520", \
+                        "0.11095, 0.12277, 0.15280, 0.22746, 0.41059, 0.85804, 1.9496", \
+                        "0.10816, 0.11994, 0.15007, 0.22486, 0.40818, 0.85574, 1.9477", \
+                        "0.10548, 0.11749, 0.14806, 0.22369, 0.40804, 0.85656, 1.9493", \
+                        "0.096284, 0.10951, 0.14276, 0.22314, 0.41106, 0.86265, 1.9582", \
+                        "0.073064, 0.088601, 0.12595, 0.21304, 0.41398, 0.87677, 1.9796", \
+                        "-0.0053750, 0.016833, 0.067861, 0.17722, 0.40236, 0.89593, 2.0255");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.076114, 0.094394, 0.14267, 0.27080, 0.61178, 1.5224, 3.9541", \
-                        "0.076160, 0.094491, 0.14289, 0.27097, 0.61185, 1.5223, 3.9541", \
-                        "0.076296, 0.094344, 0.14290, 0.27094, 0.61188, 1.5224, 3.9541", \
-                        "0.076548, 0.094694, 0.14305, 0.27100, 0.61172, 1.5224, 3.9542", \
-                        "0.084406, 0.10002, 0.14419, 0.27106, 0.61188, 1.5225, 3.9542", \
-                        "0.11850, 0.13544, 0.17463, 0.28206, 0.61180, 1.5225, 3.9541", \
-                        "0.15728, 0.18218, 0.23921, 0.36019, 0.64276, 1.5225, 3.9543");
+                    values ("0.10854, 0.12796, 0.17999, 0.31991, 0.69382, 1.6927, 4.3602", \
+                        "0.10849, 0.12795, 0.18001, 0.31978, 0.69382, 1.6927, 4.3602", \
+                        "0.10859, 0.12801, 0.18025, 0.31999, 0.69377, 1.6927, 4.3602", \
+                        "0.10857, 0.12792, 0.18027, 0.32001, 0.69372, 1.6927, 4.3602", \
+                        "0.11025, 0.12868, 0.18011, 0.31988, 0.69385, 1.6927, 4.3602", \
+                        "0.14172, 0.15771, 0.20059, 0.32508, 0.69395, 1.6928, 4.3602", \
+                        "0.19296, 0.21647, 0.27276, 0.39571, 0.71449, 1.6928, 4.3603");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073289, 0.085544, 0.11676, 0.19262, 0.36894, 0.77347, 1.7209", \
-                        "0.073931, 0.086027, 0.11711, 0.19280, 0.36902, 0.77349, 1.7209", \
-                        "0.074951, 0.086996, 0.11770, 0.19308, 0.36918, 0.77358, 1.7210", \
-                        "0.079679, 0.091680, 0.12058, 0.19293, 0.36911, 0.77353, 1.7210", \
-                        "0.089874, 0.10203, 0.13225, 0.20114, 0.36912, 0.77261, 1.7205", \
-                        "0.11744, 0.12915, 0.15737, 0.22528, 0.38754, 0.77415, 1.7184", \
-                        "0.17650, 0.19103, 0.22328, 0.28997, 0.43895, 0.81541, 1.7235");
+                    values ("0.084875, 0.097028, 0.12807, 0.20416, 0.38361, 0.80202, 1.7956", \
+                        "0.084724, 0.096834, 0.12794, 0.20404, 0.38354, 0.80200, 1.7956", \
+                        "0.084894, 0.097031, 0.12808, 0.20417, 0.38363, 0.80210, 1.7960", \
+                        "0.089978, 0.10125, 0.13091, 0.20569, 0.38468, 0.80279, 1.7964", \
+                        "0.10181, 0.11290, 0.14208, 0.21552, 0.39049, 0.80582, 1.7983", \
+                        "0.12952, 0.13934, 0.16568, 0.23530, 0.41110, 0.81975, 1.8050", \
+                        "0.19492, 0.20633, 0.23372, 0.29681, 0.45645, 0.86086, 1.8344");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15512, 0.17257, 0.21736, 0.33157, 0.62795, 1.4127, 3.5048", \
-                        "0.15965, 0.17704, 0.22173, 0.33595, 0.63249, 1.4173, 3.5095", \
-                        "0.17138, 0.18858, 0.23292, 0.34709, 0.64414, 1.4295, 3.5219", \
-                        "0.20206, 0.21897, 0.26289, 0.37682, 0.67466, 1.4612, 3.5544", \
-                        "0.27390, 0.29086, 0.33466, 0.44829, 0.74614, 1.5338, 3.6282", \
-                        "0.42289, 0.44094, 0.48690, 0.60359, 0.90395, 1.6936, 3.7901", \
-                        "0.73014, 0.75030, 0.80079, 0.92649, 1.2420, 2.0462, 4.1516");
+                    values ("0.19552, 0.21508, 0.26617, 0.39875, 0.74631, 1.6687, 4.1286", \
+                        "0.20008, 0.21961, 0.27067, 0.40322, 0.75071, 1.6730, 4.1328", \
+                        "0.21194, 0.23136, 0.28216, 0.41448, 0.76189, 1.6841, 4.1439", \
+                        "0.24366, 0.26283, 0.31310, 0.44468, 0.79157, 1.7135, 4.1730", \
+                        "0.32002, 0.33914, 0.38911, 0.51977, 0.86509, 1.7855, 4.2439", \
+                        "0.48296, 0.50301, 0.55478, 0.68744, 1.0329, 1.9505, 4.4052", \
+                        "0.82279, 0.84482, 0.90094, 1.0426, 1.4013, 2.3260, 4.7769");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10581, 0.11781, 0.14785, 0.22137, 0.39999, 0.83376, 1.8876", \
-                        "0.11084, 0.12289, 0.15297, 0.22654, 0.40522, 0.83900, 1.8929", \
-                        "0.12519, 0.13732, 0.16759, 0.24137, 0.42016, 0.85402, 1.9079", \
-                        "0.16553, 0.17784, 0.20842, 0.28275, 0.46211, 0.89625, 1.9503", \
-                        "0.26685, 0.27924, 0.31019, 0.38527, 0.56576, 1.0010, 2.0561", \
-                        "0.49473, 0.51020, 0.54546, 0.62251, 0.80471, 1.2424, 2.3001", \
-                        "0.96023, 0.98318, 1.0358, 1.1433, 1.3442, 1.7867, 2.8502");
+                    values ("0.11862, 0.13058, 0.16095, 0.23627, 0.42042, 0.86904, 1.9619", \
+                        "0.12361, 0.13555, 0.16594, 0.24129, 0.42545, 0.87408, 1.9671", \
+                        "0.13769, 0.14968, 0.18013, 0.25555, 0.43972, 0.88831, 1.9813", \
+                        "0.17792, 0.18989, 0.22044, 0.29600, 0.48037, 0.92903, 2.0219", \
+                        "0.27962, 0.29168, 0.32233, 0.39823, 0.58318, 1.0325, 2.1261", \
+                        "0.50928, 0.52387, 0.55784, 0.63579, 0.82242, 1.2737, 2.3694", \
+                        "0.97545, 0.99733, 1.0486, 1.1560, 1.3617, 1.8192, 2.9207");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.088588, 0.10686, 0.15512, 0.28513, 0.63387, 1.5665, 4.0578", \
-                        "0.088598, 0.10669, 0.15518, 0.28520, 0.63390, 1.5665, 4.0578", \
-                        "0.088687, 0.10686, 0.15491, 0.28516, 0.63394, 1.5666, 4.0578", \
-                        "0.088770, 0.10669, 0.15499, 0.28510, 0.63397, 1.5665, 4.0576", \
-                        "0.089433, 0.10711, 0.15510, 0.28532, 0.63380, 1.5666, 4.0578", \
-                        "0.091998, 0.10970, 0.15726, 0.28648, 0.63405, 1.5667, 4.0578", \
-                        "0.095378, 0.11300, 0.16059, 0.28943, 0.63714, 1.5667, 4.0580");
+                    values ("0.12285, 0.14288, 0.19655, 0.34098, 0.72805, 1.7635, 4.5294", \
+                        "0.12270, 0.14291, 0.19644, 0.34102, 0.72817, 1.7635, 4.5293", \
+                        "0.12277, 0.14286, 0.19674, 0.34103, 0.72800, 1.7635, 4.5294", \
+                        "0.12277, 0.14297, 0.19676, 0.34088, 0.72811, 1.7635, 4.5294", \
+                        "0.12300, 0.14294, 0.19687, 0.34099, 0.72819, 1.7636, 4.5294", \
+                        "0.12502, 0.14539, 0.19847, 0.34161, 0.72825, 1.7637, 4.5295", \
+                        "0.12871, 0.14842, 0.20145, 0.34535, 0.73037, 1.7636, 4.5296");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073882, 0.086051, 0.11713, 0.19274, 0.36902, 0.77351, 1.7210", \
-                        "0.073906, 0.086053, 0.11714, 0.19275, 0.36903, 0.77352, 1.7210", \
-                        "0.073951, 0.086140, 0.11721, 0.19283, 0.36908, 0.77355, 1.7210", \
-                        "0.074369, 0.086474, 0.11755, 0.19307, 0.36920, 0.77363, 1.7211", \
-                        "0.079006, 0.090007, 0.11978, 0.19432, 0.36985, 0.77406, 1.7212", \
-                        "0.11477, 0.12271, 0.14461, 0.20619, 0.37332, 0.77572, 1.7224", \
-                        "0.19108, 0.20297, 0.23036, 0.28838, 0.41618, 0.78484, 1.7262");
+                    values ("0.087156, 0.099294, 0.13026, 0.20606, 0.38513, 0.80325, 1.7967", \
+                        "0.087162, 0.099267, 0.13022, 0.20603, 0.38511, 0.80325, 1.7970", \
+                        "0.087093, 0.099222, 0.13015, 0.20596, 0.38504, 0.80317, 1.7969", \
+                        "0.087271, 0.099344, 0.13024, 0.20596, 0.38504, 0.80318, 1.7965", \
+                        "0.091196, 0.10245, 0.13237, 0.20737, 0.38592, 0.80372, 1.7972", \
+                        "0.12441, 0.13258, 0.15557, 0.21932, 0.39058, 0.80638, 1.7989", \
+                        "0.19990, 0.21167, 0.23930, 0.29929, 0.43408, 0.81884, 1.8053");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025592, 0.028415, 0.035632, 0.053885, 0.10100, 0.22553, 0.55665", \
-                        "0.025738, 0.028541, 0.035747, 0.054006, 0.10115, 0.22571, 0.55684", \
-                        "0.026436, 0.029195, 0.036325, 0.054585, 0.10186, 0.22652, 0.55772", \
-                        "0.029127, 0.031836, 0.038874, 0.057105, 0.10457, 0.22950, 0.56086", \
-                        "0.036615, 0.039355, 0.046395, 0.064611, 0.11213, 0.23736, 0.56901", \
-                        "0.053057, 0.055916, 0.063241, 0.081881, 0.12985, 0.25551, 0.58773", \
-                        "0.087856, 0.090953, 0.098795, 0.11848, 0.16826, 0.29608, 0.63000");
+                    values ("0.028061, 0.030825, 0.038058, 0.056808, 0.10587, 0.23584, 0.57993", \
+                        "0.028190, 0.030952, 0.038173, 0.056922, 0.10598, 0.23593, 0.58002", \
+                        "0.028790, 0.031536, 0.038711, 0.057421, 0.10646, 0.23640, 0.58050", \
+                        "0.031213, 0.033910, 0.040998, 0.059584, 0.10854, 0.23844, 0.58254", \
+                        "0.038154, 0.040850, 0.047893, 0.066331, 0.11503, 0.24468, 0.58868", \
+                        "0.053686, 0.056482, 0.063730, 0.082424, 0.13112, 0.26032, 0.60383", \
+                        "0.086717, 0.089706, 0.097394, 0.11698, 0.16709, 0.29705, 0.64006");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013500, 0.012185, 0.0086342, -0.00094773, -0.026664, -0.095429, -0.27910", \
-                        "0.013469, 0.012154, 0.0086089, -0.00096640, -0.026679, -0.095441, -0.27911", \
-                        "0.013501, 0.012193, 0.0086599, -0.00089343, -0.026582, -0.095331, -0.27900", \
-                        "0.013801, 0.012495, 0.0089805, -0.00052560, -0.026172, -0.094891, -0.27855", \
-                        "0.015006, 0.013678, 0.010129, 0.00062194, -0.024987, -0.093658, -0.27728", \
-                        "0.018646, 0.017250, 0.013575, 0.0038989, -0.021804, -0.090555, -0.27413", \
-                        "0.027528, 0.026103, 0.022321, 0.012356, -0.013770, -0.082781, -0.26660");
+                    values ("0.012583, 0.011257, 0.0076883, -0.0019069, -0.027632, -0.096401, -0.28008", \
+                        "0.012561, 0.011238, 0.0076720, -0.0019194, -0.027643, -0.096407, -0.28008", \
+                        "0.012601, 0.011277, 0.0077176, -0.0018615, -0.027570, -0.096328, -0.28000", \
+                        "0.012939, 0.011611, 0.0080519, -0.0015201, -0.027210, -0.095952, -0.27962", \
+                        "0.014185, 0.012839, 0.0092435, -0.00035751, -0.026058, -0.094803, -0.27845", \
+                        "0.017715, 0.016325, 0.012641, 0.0028898, -0.022970, -0.091844, -0.27553", \
+                        "0.026258, 0.024840, 0.021078, 0.011115, -0.015131, -0.084407, -0.26850");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11059, 0.12547, 0.16409, 0.26376, 0.52411, 1.2144, 3.0549", \
-                        "0.11520, 0.12996, 0.16844, 0.26807, 0.52865, 1.2192, 3.0598", \
-                        "0.12666, 0.14122, 0.17940, 0.27906, 0.54014, 1.2312, 3.0722", \
-                        "0.15304, 0.16737, 0.20516, 0.30452, 0.56595, 1.2577, 3.0993", \
-                        "0.20386, 0.21840, 0.25639, 0.35568, 0.61730, 1.3099, 3.1522", \
-                        "0.29822, 0.31371, 0.35366, 0.45667, 0.72260, 1.4183, 3.2629", \
-                        "0.48093, 0.49845, 0.54258, 0.65343, 0.93343, 1.6473, 3.5038");
+                    values ("0.13362, 0.14945, 0.19097, 0.29942, 0.58499, 1.3439, 3.3685", \
+                        "0.13802, 0.15378, 0.19528, 0.30378, 0.58953, 1.3486, 3.3733", \
+                        "0.14906, 0.16476, 0.20615, 0.31479, 0.60103, 1.3606, 3.3855", \
+                        "0.17430, 0.18986, 0.23103, 0.33967, 0.62633, 1.3865, 3.4119", \
+                        "0.22279, 0.23860, 0.27993, 0.38869, 0.67577, 1.4368, 3.4629", \
+                        "0.31281, 0.32938, 0.37266, 0.48503, 0.77627, 1.5405, 3.5686", \
+                        "0.48669, 0.50499, 0.55207, 0.67184, 0.97711, 1.7586, 3.7979");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10581, 0.11781, 0.14785, 0.22137, 0.39999, 0.83376, 1.8876", \
-                        "0.11084, 0.12289, 0.15297, 0.22654, 0.40522, 0.83900, 1.8929", \
-                        "0.12519, 0.13732, 0.16759, 0.24137, 0.42016, 0.85402, 1.9079", \
-                        "0.16553, 0.17784, 0.20842, 0.28275, 0.46211, 0.89625, 1.9503", \
-                        "0.26685, 0.27924, 0.31019, 0.38527, 0.56576, 1.0010, 2.0561", \
-                        "0.49473, 0.51020, 0.54546, 0.62251, 0.80471, 1.2424, 2.3001", \
-                        "0.96023, 0.98318, 1.0358, 1.1433, 1.3442, 1.7867, 2.8502");
+                    values ("0.11862, 0.13058, 0.16095, 0.23627, 0.42042, 0.86904, 1.9619", \
+                        "0.12361, 0.13555, 0.16594, 0.24129, 0.42545, 0.87408, 1.9671", \
+                        "0.13769, 0.14968, 0.18013, 0.25555, 0.43972, 0.88831, 1.9813", \
+                        "0.17792, 0.18989, 0.22044, 0.29600, 0.48037, 0.92903, 2.0219", \
+                        "0.27962, 0.29168, 0.32233, 0.39823, 0.58318, 1.0325, 2.1261", \
+                        "0.50928, 0.52387, 0.55784, 0.63579, 0.82242, 1.2737, 2.3694", \
+                        "0.97545, 0.99733, 1.0486, 1.1560, 1.3617, 1.8191, 2.9199");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.077875, 0.095663, 0.14353, 0.27105, 0.61176, 1.5224, 3.9542", \
-                        "0.077723, 0.095715, 0.14341, 0.27090, 0.61188, 1.5223, 3.9542", \
-                        "0.077837, 0.095724, 0.14348, 0.27093, 0.61188, 1.5224, 3.9542", \
-                        "0.077818, 0.095747, 0.14334, 0.27107, 0.61182, 1.5223, 3.9543", \
-                        "0.079417, 0.097111, 0.14420, 0.27100, 0.61193, 1.5225, 3.9540", \
-                        "0.082331, 0.099708, 0.14686, 0.27388, 0.61283, 1.5225, 3.9541", \
-                        "0.086327, 0.10349, 0.14993, 0.27736, 0.61795, 1.5248, 3.9544");
+                    values ("0.10819, 0.12782, 0.18012, 0.31978, 0.69381, 1.6927, 4.3602", \
+                        "0.10817, 0.12784, 0.18014, 0.31991, 0.69387, 1.6926, 4.3601", \
+                        "0.10805, 0.12773, 0.17994, 0.31998, 0.69379, 1.6927, 4.3602", \
+                        "0.10793, 0.12773, 0.17996, 0.31988, 0.69387, 1.6926, 4.3602", \
+                        "0.10940, 0.12885, 0.18084, 0.31998, 0.69380, 1.6927, 4.3600", \
+                        "0.11189, 0.13131, 0.18335, 0.32260, 0.69455, 1.6928, 4.3603", \
+                        "0.11519, 0.13442, 0.18616, 0.32621, 0.70002, 1.6945, 4.3603");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073882, 0.086051, 0.11713, 0.19274, 0.36902, 0.77351, 1.7210", \
-                        "0.073906, 0.086053, 0.11714, 0.19275, 0.36903, 0.77352, 1.7210", \
-                        "0.073951, 0.086140, 0.11721, 0.19283, 0.36908, 0.77355, 1.7210", \
-                        "0.074369, 0.086474, 0.11755, 0.19307, 0.36920, 0.77363, 1.7211", \
-                        "0.079006, 0.090007, 0.11978, 0.19432, 0.36985, 0.77406, 1.7212", \
-                        "0.11477, 0.12268, 0.14461, 0.20619, 0.37332, 0.77572, 1.7224", \
-                        "0.19108, 0.20297, 0.23036, 0.28830, 0.41615, 0.78484, 1.7262");
+                    values ("0.087156, 0.099294, 0.13026, 0.20606, 0.38513, 0.80325, 1.7967", \
+                        "0.087162, 0.099267, 0.13022, 0.20603, 0.38511, 0.80325, 1.7970", \
+                        "0.087093, 0.099222, 0.13015, 0.20596, 0.38504, 0.80317, 1.7969", \
+                        "0.087271, 0.099344, 0.13024, 0.20596, 0.38504, 0.80318, 1.7965", \
+                        "0.091196, 0.10245, 0.13237, 0.20737, 0.38592, 0.80372, 1.7972", \
+                        "0.12441, 0.13258, 0.15557, 0.21932, 0.39058, 0.80638, 1.7989", \
+                        "0.19990, 0.21167, 0.23930, 0.29929, 0.43408, 0.81884, 1.8053");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15512, 0.17257, 0.21736, 0.33157, 0.62795, 1.4127, 3.5048", \
-                        "0.15965, 0.17704, 0.22173, 0.33595, 0.63249, 1.4173, 3.5095", \
-                        "0.17138, 0.18858, 0.23292, 0.34709, 0.64414, 1.4295, 3.5219", \
-                        "0.20206, 0.21897, 0.26289, 0.37682, 0.67466, 1.4612, 3.5544", \
-                        "0.27390, 0.29086, 0.33466, 0.44829, 0.74614, 1.5338, 3.6282", \
-                        "0.42289, 0.44094, 0.48690, 0.60359, 0.90395, 1.6936, 3.7901", \
-                        "0.73014, 0.75030, 0.80079, 0.92649, 1.2420, 2.0462, 4.1516");
+                    values ("0.19552, 0.21508, 0.26617, 0.39875, 0.74631, 1.6687, 4.1286", \
+                        "0.20008, 0.21961, 0.27067, 0.40322, 0.75071, 1.6730, 4.1328", \
+                        "0.21194, 0.23136, 0.28216, 0.41448, 0.76189, 1.6841, 4.1439", \
+                        "0.24366, 0.26283, 0.31310, 0.44468, 0.79157, 1.7135, 4.1730", \
+                        "0.32002, 0.33914, 0.38911, 0.51977, 0.86509, 1.7855, 4.2439", \
+                        "0.48296, 0.50301, 0.55478, 0.68744, 1.0329, 1.9505, 4.4052", \
+                        "0.82279, 0.84482, 0.90094, 1.0426, 1.4013, 2.3260, 4.7769");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10008, 0.11200, 0.14194, 0.21546, 0.39423, 0.82819, 1.8823", \
-                        "0.10549, 0.11744, 0.14738, 0.22096, 0.39973, 0.83364, 1.8878", \
-                        "0.12065, 0.13273, 0.16289, 0.23659, 0.41542, 0.84940, 1.9035", \
-                        "0.16218, 0.17440, 0.20485, 0.27906, 0.45832, 0.89258, 1.9469", \
-                        "0.26448, 0.27671, 0.30740, 0.38226, 0.56259, 0.99778, 2.0528", \
-                        "0.49250, 0.50799, 0.54317, 0.61991, 0.80186, 1.2394, 2.2970", \
-                        "0.95755, 0.98053, 1.0332, 1.1407, 1.3415, 1.7837, 2.8469");
+                    values ("0.11224, 0.12394, 0.15387, 0.22860, 0.41209, 0.86009, 1.9524", \
+                        "0.11770, 0.12941, 0.15934, 0.23407, 0.41756, 0.86552, 1.9579", \
+                        "0.13313, 0.14491, 0.17495, 0.24972, 0.43318, 0.88119, 1.9734", \
+                        "0.17524, 0.18713, 0.21737, 0.29245, 0.47615, 0.92430, 2.0167", \
+                        "0.27794, 0.28998, 0.32057, 0.39631, 0.58088, 1.0299, 2.1228", \
+                        "0.50769, 0.52234, 0.55640, 0.63452, 0.82130, 1.2725, 2.3678", \
+                        "0.97380, 0.99568, 1.0470, 1.1547, 1.3609, 1.8192, 2.9207");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.088588, 0.10686, 0.15512, 0.28513, 0.63387, 1.5665, 4.0578", \
-                        "0.088598, 0.10669, 0.15518, 0.28520, 0.63390, 1.5665, 4.0578", \
-                        "0.088687, 0.10686, 0.15491, 0.28516, 0.63394, 1.5666, 4.0578", \
-                        "0.088770, 0.10669, 0.15499, 0.28510, 0.63397, 1.5665, 4.0576", \
-                        "0.089433, 0.10711, 0.15510, 0.28532, 0.63380, 1.5666, 4.0578", \
-                        "0.091998, 0.10970, 0.15726, 0.28648, 0.63405, 1.5667, 4.0578", \
-                        "0.095378, 0.11300, 0.16059, 0.28943, 0.63714, 1.5667, 4.0580");
+                    values ("0.12285, 0.14288, 0.19655, 0.34098, 0.72805, 1.7635, 4.5294", \
+                        "0.12270, 0.14291, 0.19644, 0.34102, 0.72817, 1.7635, 4.5293", \
+                        "0.12277, 0.14286, 0.19674, 0.34103, 0.72800, 1.7635, 4.5294", \
+                        "0.12277, 0.14297, 0.19676, 0.34088, 0.72811, 1.7635, 4.5294", \
+                        "0.12300, 0.14294, 0.19687, 0.34099, 0.72819, 1.7636, 4.5294", \
+                        "0.12502, 0.14539, 0.19847, 0.34161, 0.72825, 1.7637, 4.5295", \
+                        "0.12871, 0.14842, 0.20145, 0.34535, 0.73037, 1.7636, 4.5296");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072469, 0.084877, 0.11639, 0.19238, 0.36878, 0.77332, 1.7207", \
-                        "0.072478, 0.084903, 0.11637, 0.19241, 0.36880, 0.77334, 1.7209", \
-                        "0.072575, 0.084948, 0.11643, 0.19241, 0.36881, 0.77332, 1.7207", \
-                        "0.073036, 0.085379, 0.11670, 0.19261, 0.36889, 0.77340, 1.7209", \
-                        "0.078267, 0.089219, 0.11889, 0.19376, 0.36953, 0.77379, 1.7210", \
-                        "0.11399, 0.12271, 0.14447, 0.20575, 0.37299, 0.77545, 1.7222", \
-                        "0.19076, 0.20268, 0.23025, 0.28838, 0.41618, 0.78465, 1.7261");
+                    values ("0.086027, 0.098195, 0.12916, 0.20508, 0.38429, 0.80253, 1.7962", \
+                        "0.086041, 0.098131, 0.12915, 0.20506, 0.38427, 0.80256, 1.7963", \
+                        "0.086070, 0.098159, 0.12915, 0.20502, 0.38431, 0.80251, 1.7961", \
+                        "0.086494, 0.098519, 0.12944, 0.20526, 0.38441, 0.80262, 1.7963", \
+                        "0.090808, 0.10196, 0.13183, 0.20678, 0.38534, 0.80327, 1.7965", \
+                        "0.12418, 0.13244, 0.15526, 0.21887, 0.39006, 0.80599, 1.7983", \
+                        "0.19973, 0.21163, 0.23901, 0.29890, 0.43327, 0.81814, 1.8052");
                 }
             }
         }

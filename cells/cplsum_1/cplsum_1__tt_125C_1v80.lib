@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0087251;
-            rise_capacitance : 0.0054045;
-            fall_capacitance : 0.012046;
+            capacitance : 0.0091863;
+            rise_capacitance : 0.0057784;
+            fall_capacitance : 0.012594;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010506;
-            rise_capacitance : 0.0010503;
-            fall_capacitance : 0.0010508;
+            capacitance : 0.0011694;
+            rise_capacitance : 0.0011695;
+            fall_capacitance : 0.0011693;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00099964;
-            rise_capacitance : 0.00099944;
-            fall_capacitance : 0.00099985;
+            capacitance : 0.0011419;
+            rise_capacitance : 0.0011422;
+            fall_capacitance : 0.0011416;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.066297;
+            max_capacitance : 0.056676;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19757, 0.21621, 0.26432, 0.38622, 0.69575, 1.5052, 3.6580", \
-                        "0.20130, 0.21993, 0.26805, 0.39000, 0.69967, 1.5091, 3.6618", \
-                        "0.21041, 0.22897, 0.27682, 0.39857, 0.70856, 1.5183, 3.6712", \
-                        "0.23184, 0.25005, 0.29710, 0.41791, 0.72861, 1.5400, 3.6935", \
-                        "0.28817, 0.30621, 0.35255, 0.47198, 0.78250, 1.5962, 3.7517", \
-                        "0.42990, 0.44908, 0.49496, 0.60529, 0.91680, 1.7328, 3.8916", \
-                        "0.79698, 0.82345, 0.88754, 1.0302, 1.3170, 2.0439, 4.2124");
+                    values ("0.23659, 0.25653, 0.30820, 0.44162, 0.79377, 1.7386, 4.2709", \
+                        "0.24045, 0.26041, 0.31220, 0.44585, 0.79814, 1.7429, 4.2751", \
+                        "0.24911, 0.26908, 0.32091, 0.45492, 0.80757, 1.7522, 4.2841", \
+                        "0.26731, 0.28720, 0.33900, 0.47360, 0.82729, 1.7721, 4.3034", \
+                        "0.31776, 0.33765, 0.38948, 0.52435, 0.87889, 1.8236, 4.3535", \
+                        "0.45940, 0.47857, 0.52498, 0.65078, 1.0068, 1.9505, 4.4770", \
+                        "0.83336, 0.85983, 0.92470, 1.0711, 1.3725, 2.2456, 4.7693");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16107, 0.17290, 0.20206, 0.27222, 0.43969, 0.83662, 1.7684", \
-                        "0.16495, 0.17680, 0.20604, 0.27621, 0.44363, 0.84066, 1.7723", \
-                        "0.17553, 0.18739, 0.21669, 0.28692, 0.45431, 0.85131, 1.7831", \
-                        "0.20232, 0.21417, 0.24354, 0.31404, 0.48165, 0.87866, 1.8106", \
-                        "0.25769, 0.26947, 0.29897, 0.36993, 0.53814, 0.93544, 1.8674", \
-                        "0.34973, 0.36149, 0.39095, 0.46237, 0.63330, 1.0332, 1.9674", \
-                        "0.51628, 0.52816, 0.55768, 0.62837, 0.79772, 1.2017, 2.1463");
+                    values ("0.16698, 0.17811, 0.20655, 0.27726, 0.44861, 0.85697, 1.8177", \
+                        "0.17143, 0.18259, 0.21107, 0.28176, 0.45311, 0.86144, 1.8221", \
+                        "0.18284, 0.19404, 0.22259, 0.29327, 0.46460, 0.87296, 1.8336", \
+                        "0.21051, 0.22178, 0.25045, 0.32129, 0.49260, 0.90073, 1.8613", \
+                        "0.26692, 0.27837, 0.30727, 0.37852, 0.54993, 0.95816, 1.9190", \
+                        "0.36177, 0.37324, 0.40237, 0.47387, 0.64562, 1.0538, 2.0145", \
+                        "0.53077, 0.54249, 0.57203, 0.64418, 0.81657, 1.2247, 2.1854");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.095368, 0.11307, 0.16003, 0.28614, 0.62550, 1.5335, 3.9600", \
-                        "0.095342, 0.11292, 0.15994, 0.28617, 0.62543, 1.5336, 3.9600", \
-                        "0.095417, 0.11307, 0.15981, 0.28622, 0.62538, 1.5336, 3.9599", \
-                        "0.095389, 0.11296, 0.15993, 0.28604, 0.62548, 1.5336, 3.9601", \
-                        "0.096331, 0.11360, 0.15992, 0.28634, 0.62551, 1.5337, 3.9599", \
-                        "0.10953, 0.12671, 0.16623, 0.28848, 0.62553, 1.5337, 3.9601", \
-                        "0.13804, 0.16005, 0.21520, 0.33762, 0.63150, 1.5338, 3.9603");
+                    values ("0.12881, 0.14878, 0.20124, 0.34270, 0.72179, 1.7367, 4.4478", \
+                        "0.12879, 0.14870, 0.20138, 0.34252, 0.72192, 1.7367, 4.4478", \
+                        "0.12882, 0.14878, 0.20137, 0.34270, 0.72193, 1.7366, 4.4477", \
+                        "0.12889, 0.14878, 0.20147, 0.34272, 0.72193, 1.7368, 4.4478", \
+                        "0.12948, 0.14897, 0.20131, 0.34279, 0.72202, 1.7368, 4.4478", \
+                        "0.13729, 0.15369, 0.20466, 0.34410, 0.72211, 1.7367, 4.4480", \
+                        "0.17388, 0.19737, 0.25312, 0.37922, 0.72650, 1.7367, 4.4481");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071907, 0.082835, 0.11072, 0.17794, 0.33247, 0.68759, 1.5327", \
-                        "0.072503, 0.083329, 0.11106, 0.17812, 0.33258, 0.68769, 1.5327", \
-                        "0.073477, 0.084316, 0.11177, 0.17846, 0.33276, 0.68774, 1.5327", \
-                        "0.077989, 0.088726, 0.11465, 0.17852, 0.33290, 0.68784, 1.5329", \
-                        "0.089981, 0.10062, 0.12700, 0.18739, 0.33385, 0.68761, 1.5328", \
-                        "0.12054, 0.13143, 0.15700, 0.21496, 0.35319, 0.69157, 1.5340", \
-                        "0.18124, 0.19489, 0.22557, 0.28815, 0.41491, 0.73368, 1.5437");
+                    values ("0.085606, 0.096430, 0.12411, 0.19140, 0.34931, 0.72012, 1.6153", \
+                        "0.085580, 0.096452, 0.12410, 0.19138, 0.34930, 0.72004, 1.6153", \
+                        "0.085536, 0.096378, 0.12408, 0.19136, 0.34928, 0.71992, 1.6149", \
+                        "0.086746, 0.096829, 0.12400, 0.19130, 0.34925, 0.71996, 1.6151", \
+                        "0.099494, 0.10917, 0.13461, 0.19935, 0.35363, 0.72174, 1.6162", \
+                        "0.13138, 0.14054, 0.16367, 0.22237, 0.37321, 0.73507, 1.6228", \
+                        "0.19917, 0.21095, 0.23754, 0.29518, 0.42972, 0.77413, 1.6494");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030316, 0.033142, 0.041170, 0.062766, 0.11731, 0.25951, 0.63666", \
-                        "0.030380, 0.033157, 0.041009, 0.062617, 0.11720, 0.25945, 0.63653", \
-                        "0.031291, 0.034017, 0.041153, 0.062494, 0.11716, 0.25941, 0.63658", \
-                        "0.034855, 0.037503, 0.044479, 0.063382, 0.11819, 0.26082, 0.63817", \
-                        "0.044360, 0.047117, 0.054226, 0.072603, 0.12390, 0.26706, 0.64485", \
-                        "0.065407, 0.068614, 0.076748, 0.096600, 0.14568, 0.28458, 0.66323", \
-                        "0.11079, 0.11466, 0.12433, 0.14776, 0.20233, 0.33325, 0.70657");
+                    values ("0.036019, 0.038829, 0.046127, 0.064773, 0.11781, 0.26504, 0.65747", \
+                        "0.035907, 0.038697, 0.045954, 0.064597, 0.11780, 0.26501, 0.65743", \
+                        "0.036425, 0.039167, 0.046341, 0.064933, 0.11794, 0.26514, 0.65752", \
+                        "0.039197, 0.041874, 0.048933, 0.067408, 0.11905, 0.26627, 0.65861", \
+                        "0.047644, 0.050361, 0.057448, 0.075918, 0.12428, 0.27141, 0.66362", \
+                        "0.067088, 0.070181, 0.078073, 0.097598, 0.14666, 0.28631, 0.67810", \
+                        "0.10980, 0.11344, 0.12270, 0.14536, 0.19882, 0.32914, 0.71406");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024922, 0.023631, 0.020117, 0.010558, -0.015158, -0.083854, -0.26742", \
-                        "0.024694, 0.023396, 0.019905, 0.010347, -0.015351, -0.084097, -0.26763", \
-                        "0.024446, 0.023164, 0.019670, 0.010121, -0.015608, -0.084312, -0.26787", \
-                        "0.024304, 0.023011, 0.019543, 0.010030, -0.015650, -0.084361, -0.26795", \
-                        "0.024707, 0.023404, 0.019907, 0.010433, -0.015196, -0.083857, -0.26746", \
-                        "0.026589, 0.025258, 0.021721, 0.012245, -0.013321, -0.081991, -0.26554", \
-                        "0.032072, 0.030707, 0.027094, 0.017527, -0.0080550, -0.076665, -0.26022");
+                    values ("0.023736, 0.022345, 0.018658, 0.0088980, -0.016956, -0.085760, -0.26939", \
+                        "0.023631, 0.022247, 0.018563, 0.0088044, -0.017053, -0.085857, -0.26949", \
+                        "0.023571, 0.022190, 0.018516, 0.0087614, -0.017100, -0.085913, -0.26955", \
+                        "0.023636, 0.022265, 0.018606, 0.0088851, -0.016980, -0.085807, -0.26945", \
+                        "0.024178, 0.022813, 0.019176, 0.0094692, -0.016389, -0.085210, -0.26889", \
+                        "0.026078, 0.024709, 0.021064, 0.011361, -0.014498, -0.083393, -0.26707", \
+                        "0.031326, 0.029937, 0.026250, 0.016494, -0.0094143, -0.078387, -0.26220");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19757, 0.21621, 0.26432, 0.38622, 0.69575, 1.5052, 3.6580", \
-                        "0.20130, 0.21993, 0.26805, 0.39000, 0.69967, 1.5091, 3.6618", \
-                        "0.21041, 0.22897, 0.27682, 0.39857, 0.70856, 1.5183, 3.6712", \
-                        "0.23184, 0.25005, 0.29710, 0.41791, 0.72861, 1.5400, 3.6935", \
-                        "0.28817, 0.30621, 0.35255, 0.47198, 0.78250, 1.5962, 3.7517", \
-                        "0.41593, 0.43512, 0.48354, 0.60529, 0.91680, 1.7328, 3.8916", \
-                        "0.67805, 0.69949, 0.75311, 0.88507, 1.2133, 2.0439, 4.2124");
+                    values ("0.23659, 0.25653, 0.30820, 0.44162, 0.79377, 1.7386, 4.2709", \
+                        "0.24045, 0.26041, 0.31220, 0.44585, 0.79814, 1.7429, 4.2751", \
+                        "0.24911, 0.26908, 0.32091, 0.45492, 0.80757, 1.7522, 4.2841", \
+                        "0.26731, 0.28720, 0.33900, 0.47360, 0.82729, 1.7721, 4.3034", \
+                        "0.31776, 0.33765, 0.38948, 0.52435, 0.87889, 1.8236, 4.3535", \
+                        "0.43904, 0.45998, 0.51359, 0.65078, 1.0068, 1.9505, 4.4770", \
+                        "0.68908, 0.71229, 0.77149, 0.91964, 1.2917, 2.2456, 4.7693");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16107, 0.17290, 0.20206, 0.27222, 0.43969, 0.83662, 1.7684", \
-                        "0.16495, 0.17680, 0.20604, 0.27621, 0.44363, 0.84066, 1.7723", \
-                        "0.17553, 0.18739, 0.21669, 0.28692, 0.45431, 0.85131, 1.7831", \
-                        "0.20232, 0.21417, 0.24354, 0.31404, 0.48165, 0.87866, 1.8106", \
-                        "0.25769, 0.26947, 0.29897, 0.36993, 0.53814, 0.93544, 1.8674", \
-                        "0.34973, 0.36149, 0.39095, 0.46237, 0.63330, 1.0332, 1.9674", \
-                        "0.51628, 0.52816, 0.55768, 0.62837, 0.79772, 1.2017, 2.1463");
+                    values ("0.16698, 0.17811, 0.20655, 0.27726, 0.44861, 0.85697, 1.8177", \
+                        "0.17143, 0.18259, 0.21107, 0.28176, 0.45311, 0.86144, 1.8221", \
+                        "0.18284, 0.19404, 0.22259, 0.29327, 0.46460, 0.87296, 1.8336", \
+                        "0.21051, 0.22178, 0.25045, 0.32129, 0.49260, 0.90073, 1.8613", \
+                        "0.26692, 0.27837, 0.30727, 0.37852, 0.54993, 0.95816, 1.9190", \
+                        "0.36177, 0.37324, 0.40237, 0.47387, 0.64562, 1.0538, 2.0145", \
+                        "0.53077, 0.54249, 0.57203, 0.64418, 0.81657, 1.2247, 2.1854");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.095368, 0.11307, 0.16003, 0.28614, 0.62550, 1.5335, 3.9600", \
-                        "0.095342, 0.11292, 0.15994, 0.28617, 0.62543, 1.5336, 3.9600", \
-                        "0.095417, 0.11307, 0.15981, 0.28622, 0.62538, 1.5336, 3.9599", \
-                        "0.095389, 0.11296, 0.15993, 0.28604, 0.62548, 1.5336, 3.9601", \
-                        "0.096331, 0.11360, 0.15992, 0.28634, 0.62551, 1.5337, 3.9599", \
-                        "0.10164, 0.11859, 0.16457, 0.28848, 0.62553, 1.5337, 3.9601", \
-                        "0.10809, 0.12586, 0.17262, 0.29625, 0.63150, 1.5338, 3.9603");
+                    values ("0.12881, 0.14878, 0.20124, 0.34270, 0.72179, 1.7367, 4.4478", \
+                        "0.12879, 0.14870, 0.20138, 0.34252, 0.72192, 1.7367, 4.4478", \
+                        "0.12882, 0.14878, 0.20137, 0.34270, 0.72193, 1.7366, 4.4477", \
+                        "0.12889, 0.14878, 0.20147, 0.34272, 0.72193, 1.7368, 4.4478", \
+                        "0.12948, 0.14897, 0.20131, 0.34279, 0.72202, 1.7368, 4.4478", \
+                        "0.13388, 0.15292, 0.20466, 0.34410, 0.72211, 1.7367, 4.4480", \
+                        "0.14105, 0.16089, 0.21279, 0.35176, 0.72650, 1.7367, 4.4481");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071907, 0.082835, 0.11061, 0.17769, 0.33230, 0.68752, 1.5326", \
-                        "0.071921, 0.082863, 0.11064, 0.17768, 0.33233, 0.68756, 1.5327", \
-                        "0.071920, 0.082861, 0.11065, 0.17766, 0.33228, 0.68753, 1.5324", \
-                        "0.072030, 0.082942, 0.11067, 0.17770, 0.33228, 0.68754, 1.5326", \
-                        "0.073960, 0.084575, 0.11179, 0.17816, 0.33252, 0.68761, 1.5328", \
-                        "0.078233, 0.088222, 0.11446, 0.18047, 0.33591, 0.69003, 1.5340", \
-                        "0.087150, 0.096361, 0.12046, 0.18283, 0.33569, 0.69604, 1.5437");
+                    values ("0.085606, 0.096430, 0.12411, 0.19140, 0.34931, 0.72012, 1.6153", \
+                        "0.085580, 0.096452, 0.12410, 0.19138, 0.34930, 0.72004, 1.6153", \
+                        "0.085536, 0.096378, 0.12408, 0.19136, 0.34928, 0.71992, 1.6149", \
+                        "0.085528, 0.096386, 0.12400, 0.19130, 0.34925, 0.71996, 1.6151", \
+                        "0.086422, 0.097141, 0.12458, 0.19168, 0.34945, 0.72004, 1.6149", \
+                        "0.088991, 0.099299, 0.12621, 0.19258, 0.35010, 0.72049, 1.6156", \
+                        "0.095344, 0.10526, 0.13091, 0.19588, 0.35189, 0.72121, 1.6156");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10466, 0.11904, 0.15666, 0.25363, 0.50476, 1.1673, 2.9315", \
-                        "0.11044, 0.12469, 0.16196, 0.25869, 0.50992, 1.1727, 2.9372", \
-                        "0.12486, 0.13885, 0.17563, 0.27176, 0.52304, 1.1864, 2.9512", \
-                        "0.16109, 0.17470, 0.21077, 0.30597, 0.55691, 1.2208, 2.9864", \
-                        "0.24839, 0.26203, 0.29785, 0.39226, 0.64229, 1.3062, 3.0725", \
-                        "0.42990, 0.44908, 0.49496, 0.59599, 0.84670, 1.5101, 3.2767", \
-                        "0.79698, 0.82345, 0.88754, 1.0302, 1.3170, 1.9858, 3.7532");
+                    values ("0.14014, 0.15576, 0.19662, 0.30207, 0.57651, 1.3018, 3.2343", \
+                        "0.14496, 0.16052, 0.20121, 0.30665, 0.58131, 1.3069, 3.2395", \
+                        "0.15768, 0.17304, 0.21334, 0.31854, 0.59354, 1.3198, 3.2528", \
+                        "0.19086, 0.20590, 0.24570, 0.35031, 0.62548, 1.3527, 3.2865", \
+                        "0.27450, 0.28947, 0.32889, 0.43284, 0.70750, 1.4352, 3.3701", \
+                        "0.45940, 0.47857, 0.52498, 0.63197, 0.90703, 1.6344, 3.5698", \
+                        "0.83336, 0.85983, 0.92470, 1.0711, 1.3725, 2.1034, 4.0383");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.094963, 0.10683, 0.13633, 0.20727, 0.37569, 0.77352, 1.7061", \
-                        "0.090967, 0.10296, 0.13262, 0.20374, 0.37234, 0.77039, 1.7028", \
-                        "0.086332, 0.098471, 0.12840, 0.19990, 0.36883, 0.76709, 1.6998", \
-                        "0.083222, 0.095875, 0.12569, 0.19721, 0.36649, 0.76514, 1.6983", \
-                        "0.074682, 0.088900, 0.12230, 0.19762, 0.36684, 0.76534, 1.6987", \
-                        "0.048572, 0.065826, 0.10606, 0.19115, 0.37291, 0.77465, 1.7078", \
-                        "-0.037067, -0.014206, 0.040011, 0.15225, 0.36765, 0.80271, 1.7497");
+                    values ("0.11463, 0.12607, 0.15502, 0.22607, 0.39711, 0.80432, 1.7635", \
+                        "0.11224, 0.12367, 0.15256, 0.22355, 0.39456, 0.80174, 1.7610", \
+                        "0.10941, 0.12077, 0.14966, 0.22073, 0.39187, 0.79925, 1.7586", \
+                        "0.10726, 0.11874, 0.14792, 0.21956, 0.39155, 0.79971, 1.7597", \
+                        "0.10018, 0.11276, 0.14423, 0.22001, 0.39522, 0.80617, 1.7687", \
+                        "0.079674, 0.094894, 0.13134, 0.21447, 0.40125, 0.82298, 1.7923", \
+                        "0.0037739, 0.025466, 0.075623, 0.18319, 0.39969, 0.84990, 1.8462");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.076804, 0.094005, 0.13977, 0.26145, 0.58649, 1.4547, 3.7735", \
-                        "0.076906, 0.094081, 0.13986, 0.26150, 0.58652, 1.4548, 3.7734", \
-                        "0.077046, 0.094218, 0.13980, 0.26149, 0.58658, 1.4547, 3.7735", \
-                        "0.077302, 0.094335, 0.14000, 0.26139, 0.58658, 1.4548, 3.7735", \
-                        "0.083350, 0.098354, 0.14079, 0.26170, 0.58665, 1.4548, 3.7734", \
-                        "0.10953, 0.12671, 0.16623, 0.27216, 0.58669, 1.4548, 3.7734", \
-                        "0.13804, 0.16005, 0.21520, 0.33762, 0.61740, 1.4548, 3.7736");
+                    values ("0.10693, 0.12550, 0.17529, 0.30871, 0.66605, 1.6205, 4.1695", \
+                        "0.10691, 0.12539, 0.17531, 0.30879, 0.66600, 1.6204, 4.1696", \
+                        "0.10689, 0.12523, 0.17522, 0.30878, 0.66600, 1.6204, 4.1695", \
+                        "0.10689, 0.12544, 0.17530, 0.30865, 0.66603, 1.6205, 4.1696", \
+                        "0.10902, 0.12662, 0.17523, 0.30885, 0.66608, 1.6205, 4.1696", \
+                        "0.13729, 0.15369, 0.19606, 0.31563, 0.66612, 1.6206, 4.1697", \
+                        "0.17388, 0.19737, 0.25312, 0.37922, 0.69002, 1.6206, 4.1697");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071791, 0.082780, 0.11072, 0.17794, 0.33247, 0.68759, 1.5327", \
-                        "0.072503, 0.083329, 0.11106, 0.17812, 0.33258, 0.68769, 1.5327", \
-                        "0.073477, 0.084316, 0.11177, 0.17846, 0.33276, 0.68774, 1.5327", \
-                        "0.077989, 0.088726, 0.11465, 0.17852, 0.33290, 0.68784, 1.5329", \
-                        "0.089981, 0.10062, 0.12700, 0.18739, 0.33385, 0.68755, 1.5328", \
-                        "0.12054, 0.13143, 0.15700, 0.21496, 0.35319, 0.69157, 1.5320", \
-                        "0.18124, 0.19489, 0.22557, 0.28815, 0.41491, 0.73368, 1.5431");
+                    values ("0.081603, 0.092542, 0.12046, 0.18827, 0.34695, 0.71827, 1.6140", \
+                        "0.081470, 0.092410, 0.12036, 0.18819, 0.34688, 0.71834, 1.6132", \
+                        "0.081735, 0.092596, 0.12049, 0.18829, 0.34698, 0.71827, 1.6134", \
+                        "0.086746, 0.096829, 0.12331, 0.18977, 0.34798, 0.71895, 1.6141", \
+                        "0.099494, 0.10917, 0.13461, 0.19935, 0.35363, 0.72174, 1.6162", \
+                        "0.13138, 0.14054, 0.16367, 0.22237, 0.37321, 0.73507, 1.6228", \
+                        "0.19917, 0.21095, 0.23754, 0.29518, 0.42972, 0.77413, 1.6494");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17372, 0.19209, 0.23911, 0.35838, 0.66521, 1.4736, 3.6263", \
-                        "0.17812, 0.19640, 0.24341, 0.36267, 0.66959, 1.4781, 3.6307", \
-                        "0.18983, 0.20801, 0.25479, 0.37397, 0.68120, 1.4901, 3.6429", \
-                        "0.22235, 0.24025, 0.28642, 0.40508, 0.71283, 1.5228, 3.6764", \
-                        "0.30483, 0.32250, 0.36807, 0.48562, 0.79286, 1.6038, 3.7586", \
-                        "0.48665, 0.50535, 0.55256, 0.67169, 0.97946, 1.7909, 3.9472", \
-                        "0.87030, 0.89117, 0.94347, 1.0726, 1.3945, 2.2162, 4.3778");
+                    values ("0.21401, 0.23449, 0.28769, 0.42544, 0.78494, 1.7366, 4.2728", \
+                        "0.21837, 0.23874, 0.29198, 0.42969, 0.78915, 1.7407, 4.2769", \
+                        "0.22999, 0.25029, 0.30336, 0.44087, 0.80017, 1.7516, 4.2877", \
+                        "0.26248, 0.28254, 0.33500, 0.47169, 0.83034, 1.7814, 4.3173", \
+                        "0.34691, 0.36667, 0.41829, 0.55319, 0.90931, 1.8582, 4.3926", \
+                        "0.53853, 0.55893, 0.61143, 0.74655, 1.1002, 2.0433, 4.5718", \
+                        "0.94721, 0.96975, 1.0273, 1.1716, 1.5354, 2.4793, 4.9964");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10864, 0.12031, 0.14939, 0.21972, 0.38755, 0.78489, 1.7169", \
-                        "0.11343, 0.12511, 0.15421, 0.22461, 0.39250, 0.78982, 1.7217", \
-                        "0.12698, 0.13873, 0.16798, 0.23852, 0.40654, 0.80394, 1.7360", \
-                        "0.16541, 0.17724, 0.20677, 0.27775, 0.44624, 0.84404, 1.7760", \
-                        "0.26288, 0.27469, 0.30425, 0.37573, 0.54515, 0.94399, 1.8772", \
-                        "0.47802, 0.49306, 0.52807, 0.60259, 0.77305, 1.1738, 2.1097", \
-                        "0.90644, 0.92815, 0.97857, 1.0843, 1.2845, 1.6908, 2.6317");
+                    values ("0.12025, 0.13177, 0.16086, 0.23239, 0.40427, 0.81255, 1.7729", \
+                        "0.12497, 0.13648, 0.16562, 0.23717, 0.40904, 0.81739, 1.7776", \
+                        "0.13833, 0.14988, 0.17906, 0.25063, 0.42254, 0.83086, 1.7913", \
+                        "0.17666, 0.18816, 0.21738, 0.28910, 0.46115, 0.86962, 1.8300", \
+                        "0.27425, 0.28574, 0.31492, 0.38676, 0.55923, 0.96828, 1.9293", \
+                        "0.49059, 0.50495, 0.53874, 0.61344, 0.78712, 1.1977, 2.1610", \
+                        "0.91751, 0.93846, 0.98779, 1.0935, 1.2971, 1.7151, 2.6834");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.095435, 0.11308, 0.15998, 0.28606, 0.62551, 1.5335, 3.9601", \
-                        "0.095425, 0.11300, 0.16008, 0.28603, 0.62551, 1.5335, 3.9600", \
-                        "0.095455, 0.11284, 0.15986, 0.28617, 0.62546, 1.5335, 3.9600", \
-                        "0.095433, 0.11285, 0.16000, 0.28620, 0.62549, 1.5336, 3.9601", \
-                        "0.095835, 0.11314, 0.15989, 0.28632, 0.62553, 1.5337, 3.9599", \
-                        "0.098857, 0.11653, 0.16220, 0.28701, 0.62563, 1.5338, 3.9601", \
-                        "0.10360, 0.12079, 0.16713, 0.29202, 0.62802, 1.5337, 3.9603");
+                    values ("0.12898, 0.14875, 0.20118, 0.34272, 0.72197, 1.7366, 4.4477", \
+                        "0.12895, 0.14838, 0.20128, 0.34271, 0.72197, 1.7366, 4.4478", \
+                        "0.12880, 0.14857, 0.20146, 0.34258, 0.72195, 1.7368, 4.4478", \
+                        "0.12885, 0.14870, 0.20136, 0.34257, 0.72183, 1.7367, 4.4479", \
+                        "0.12912, 0.14878, 0.20164, 0.34274, 0.72199, 1.7367, 4.4478", \
+                        "0.13192, 0.15104, 0.20264, 0.34290, 0.72198, 1.7368, 4.4480", \
+                        "0.13650, 0.15603, 0.20819, 0.34782, 0.72299, 1.7368, 4.4477");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071999, 0.082998, 0.11084, 0.17786, 0.33241, 0.68757, 1.5325", \
-                        "0.072014, 0.083037, 0.11084, 0.17788, 0.33240, 0.68753, 1.5327", \
-                        "0.072072, 0.083081, 0.11093, 0.17790, 0.33243, 0.68759, 1.5327", \
-                        "0.072643, 0.083603, 0.11138, 0.17823, 0.33262, 0.68772, 1.5327", \
-                        "0.079230, 0.088835, 0.11461, 0.18007, 0.33357, 0.68830, 1.5332", \
-                        "0.11780, 0.12641, 0.14662, 0.19822, 0.33919, 0.69078, 1.5347", \
-                        "0.18681, 0.19856, 0.22552, 0.28353, 0.40096, 0.70629, 1.5406");
+                    values ("0.083863, 0.094791, 0.12259, 0.19010, 0.34838, 0.71936, 1.6143", \
+                        "0.083867, 0.094757, 0.12259, 0.19010, 0.34836, 0.71928, 1.6145", \
+                        "0.083826, 0.094732, 0.12254, 0.19005, 0.34832, 0.71925, 1.6143", \
+                        "0.084150, 0.095020, 0.12271, 0.19018, 0.34840, 0.71928, 1.6143", \
+                        "0.089749, 0.099573, 0.12581, 0.19208, 0.34954, 0.72016, 1.6154", \
+                        "0.12724, 0.13555, 0.15620, 0.20994, 0.35605, 0.72362, 1.6175", \
+                        "0.19508, 0.20660, 0.23348, 0.29306, 0.41686, 0.74152, 1.6257");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029286, 0.032492, 0.040766, 0.061786, 0.11576, 0.25775, 0.63489", \
-                        "0.029434, 0.032631, 0.040897, 0.061916, 0.11591, 0.25792, 0.63507", \
-                        "0.030166, 0.033337, 0.041552, 0.062556, 0.11663, 0.25872, 0.63592", \
-                        "0.033164, 0.036276, 0.044358, 0.065262, 0.11946, 0.26178, 0.63915", \
-                        "0.042206, 0.045271, 0.053240, 0.073923, 0.12806, 0.27064, 0.64830", \
-                        "0.063076, 0.066246, 0.074413, 0.095324, 0.14950, 0.29217, 0.67028", \
-                        "0.10768, 0.11110, 0.11983, 0.14187, 0.19782, 0.34205, 0.72110");
+                    values ("0.032155, 0.035304, 0.043558, 0.065034, 0.12117, 0.26962, 0.66276", \
+                        "0.032276, 0.035418, 0.043675, 0.065144, 0.12127, 0.26971, 0.66285", \
+                        "0.032878, 0.036006, 0.044229, 0.065663, 0.12176, 0.27019, 0.66334", \
+                        "0.035429, 0.038509, 0.046626, 0.067911, 0.12389, 0.27227, 0.66541", \
+                        "0.043485, 0.046508, 0.054479, 0.075443, 0.13100, 0.27898, 0.67194", \
+                        "0.062716, 0.065815, 0.073879, 0.094832, 0.14988, 0.29682, 0.68889", \
+                        "0.10416, 0.10746, 0.11604, 0.13791, 0.19409, 0.34079, 0.73090");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014171, 0.012866, 0.0093386, -0.00019497, -0.025837, -0.094499, -0.27804", \
-                        "0.014160, 0.012858, 0.0093334, -0.00019544, -0.025829, -0.094490, -0.27803", \
-                        "0.014232, 0.012931, 0.0094165, -0.000090700, -0.025709, -0.094356, -0.27790", \
-                        "0.014674, 0.013368, 0.0098588, 0.00038158, -0.025200, -0.093832, -0.27736", \
-                        "0.016417, 0.015071, 0.011480, 0.0019265, -0.023675, -0.092286, -0.27581", \
-                        "0.021455, 0.020040, 0.016300, 0.0064545, -0.019450, -0.088257, -0.27191", \
-                        "0.033048, 0.031667, 0.027956, 0.018001, -0.0084427, -0.078060, -0.26228");
+                    values ("0.013179, 0.011861, 0.0083126, -0.0012442, -0.026909, -0.095591, -0.27916", \
+                        "0.013179, 0.011860, 0.0083144, -0.0012392, -0.026900, -0.095580, -0.27915", \
+                        "0.013265, 0.011946, 0.0084042, -0.0011399, -0.026789, -0.095462, -0.27903", \
+                        "0.013742, 0.012415, 0.0088630, -0.00067988, -0.026321, -0.094984, -0.27855", \
+                        "0.015477, 0.014117, 0.010488, 0.00084838, -0.024845, -0.093546, -0.27713", \
+                        "0.020372, 0.018957, 0.015203, 0.0053119, -0.020737, -0.089754, -0.27347", \
+                        "0.031567, 0.030185, 0.026472, 0.016505, -0.010046, -0.079903, -0.26443");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11347, 0.12790, 0.16519, 0.26112, 0.51093, 1.1726, 2.9365", \
-                        "0.11796, 0.13231, 0.16951, 0.26543, 0.51541, 1.1772, 2.9412", \
-                        "0.12942, 0.14356, 0.18049, 0.27637, 0.52682, 1.1891, 2.9534", \
-                        "0.15707, 0.17093, 0.20736, 0.30294, 0.55381, 1.2169, 2.9817", \
-                        "0.21331, 0.22736, 0.26391, 0.35934, 0.61041, 1.2743, 3.0400", \
-                        "0.32011, 0.33535, 0.37442, 0.47426, 0.72995, 1.3972, 3.1652", \
-                        "0.53150, 0.54886, 0.59252, 0.70144, 0.97423, 1.6618, 3.4423");
+                    values ("0.13454, 0.14974, 0.18961, 0.29342, 0.56615, 1.2905, 3.2224", \
+                        "0.13888, 0.15406, 0.19384, 0.29772, 0.57063, 1.2951, 3.2271", \
+                        "0.14980, 0.16491, 0.20462, 0.30862, 0.58194, 1.3068, 3.2390", \
+                        "0.17595, 0.19088, 0.23033, 0.33428, 0.60803, 1.3336, 3.2662", \
+                        "0.22890, 0.24393, 0.28352, 0.38751, 0.66169, 1.3880, 3.3214", \
+                        "0.32938, 0.34551, 0.38740, 0.49556, 0.77423, 1.5039, 3.4394", \
+                        "0.52719, 0.54518, 0.59135, 0.70831, 1.0039, 1.7528, 3.7001");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10864, 0.12031, 0.14939, 0.21972, 0.38755, 0.78489, 1.7169", \
-                        "0.11343, 0.12511, 0.15421, 0.22461, 0.39250, 0.78982, 1.7217", \
-                        "0.12698, 0.13873, 0.16798, 0.23852, 0.40654, 0.80394, 1.7360", \
-                        "0.16541, 0.17724, 0.20677, 0.27775, 0.44624, 0.84404, 1.7760", \
-                        "0.26288, 0.27469, 0.30425, 0.37573, 0.54515, 0.94399, 1.8772", \
-                        "0.47802, 0.49306, 0.52807, 0.60259, 0.77305, 1.1738, 2.1097", \
-                        "0.90644, 0.92815, 0.97857, 1.0843, 1.2845, 1.6908, 2.6317");
+                    values ("0.12025, 0.13177, 0.16086, 0.23239, 0.40427, 0.81255, 1.7729", \
+                        "0.12497, 0.13648, 0.16562, 0.23717, 0.40904, 0.81739, 1.7776", \
+                        "0.13833, 0.14988, 0.17906, 0.25063, 0.42254, 0.83086, 1.7913", \
+                        "0.17666, 0.18816, 0.21738, 0.28910, 0.46115, 0.86962, 1.8300", \
+                        "0.27425, 0.28574, 0.31492, 0.38676, 0.55923, 0.96828, 1.9293", \
+                        "0.49059, 0.50495, 0.53874, 0.61344, 0.78712, 1.1977, 2.1610", \
+                        "0.91751, 0.93846, 0.98779, 1.0935, 1.2971, 1.7149, 2.6827");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.077766, 0.094699, 0.13991, 0.26150, 0.58656, 1.4546, 3.7736", \
-                        "0.077759, 0.094708, 0.14013, 0.26147, 0.58655, 1.4547, 3.7735", \
-                        "0.077737, 0.094744, 0.14027, 0.26160, 0.58647, 1.4548, 3.7736", \
-                        "0.077805, 0.094648, 0.14022, 0.26146, 0.58658, 1.4547, 3.7736", \
-                        "0.080252, 0.096563, 0.14098, 0.26159, 0.58664, 1.4548, 3.7734", \
-                        "0.084776, 0.10091, 0.14543, 0.26545, 0.58760, 1.4548, 3.7734", \
-                        "0.091091, 0.10683, 0.15097, 0.27144, 0.59545, 1.4572, 3.7736");
+                    values ("0.10648, 0.12530, 0.17514, 0.30877, 0.66599, 1.6205, 4.1696", \
+                        "0.10662, 0.12527, 0.17498, 0.30864, 0.66605, 1.6205, 4.1696", \
+                        "0.10665, 0.12531, 0.17522, 0.30882, 0.66599, 1.6204, 4.1694", \
+                        "0.10665, 0.12526, 0.17521, 0.30868, 0.66607, 1.6205, 4.1696", \
+                        "0.10855, 0.12687, 0.17616, 0.30888, 0.66611, 1.6206, 4.1696", \
+                        "0.11279, 0.13074, 0.18023, 0.31229, 0.66682, 1.6206, 4.1695", \
+                        "0.11804, 0.13618, 0.18505, 0.31808, 0.67487, 1.6226, 4.1697");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071999, 0.082998, 0.11084, 0.17786, 0.33241, 0.68757, 1.5325", \
-                        "0.072014, 0.083037, 0.11084, 0.17788, 0.33240, 0.68753, 1.5327", \
-                        "0.072072, 0.083081, 0.11093, 0.17790, 0.33243, 0.68759, 1.5325", \
-                        "0.072643, 0.083603, 0.11138, 0.17823, 0.33262, 0.68772, 1.5327", \
-                        "0.079230, 0.088835, 0.11461, 0.18007, 0.33357, 0.68830, 1.5332", \
-                        "0.11771, 0.12641, 0.14662, 0.19822, 0.33919, 0.69078, 1.5347", \
-                        "0.18681, 0.19856, 0.22552, 0.28347, 0.40059, 0.70629, 1.5406");
+                    values ("0.083863, 0.094791, 0.12259, 0.19010, 0.34838, 0.71936, 1.6141", \
+                        "0.083867, 0.094757, 0.12259, 0.19010, 0.34836, 0.71928, 1.6145", \
+                        "0.083826, 0.094732, 0.12254, 0.19005, 0.34832, 0.71925, 1.6143", \
+                        "0.084150, 0.095020, 0.12271, 0.19018, 0.34840, 0.71928, 1.6143", \
+                        "0.089749, 0.099573, 0.12581, 0.19208, 0.34954, 0.72016, 1.6154", \
+                        "0.12724, 0.13555, 0.15620, 0.20994, 0.35605, 0.72362, 1.6175", \
+                        "0.19503, 0.20660, 0.23348, 0.29306, 0.41686, 0.74152, 1.6257");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17372, 0.19209, 0.23911, 0.35838, 0.66521, 1.4736, 3.6263", \
-                        "0.17812, 0.19640, 0.24341, 0.36267, 0.66959, 1.4781, 3.6307", \
-                        "0.18983, 0.20801, 0.25479, 0.37397, 0.68120, 1.4901, 3.6429", \
-                        "0.22235, 0.24025, 0.28642, 0.40508, 0.71283, 1.5228, 3.6764", \
-                        "0.30483, 0.32250, 0.36807, 0.48562, 0.79286, 1.6038, 3.7586", \
-                        "0.48665, 0.50535, 0.55256, 0.67169, 0.97946, 1.7909, 3.9472", \
-                        "0.87030, 0.89117, 0.94347, 1.0726, 1.3945, 2.2162, 4.3778");
+                    values ("0.21401, 0.23449, 0.28769, 0.42544, 0.78494, 1.7366, 4.2728", \
+                        "0.21837, 0.23874, 0.29198, 0.42969, 0.78915, 1.7407, 4.2769", \
+                        "0.22999, 0.25029, 0.30336, 0.44087, 0.80017, 1.7516, 4.2877", \
+                        "0.26248, 0.28254, 0.33500, 0.47169, 0.83034, 1.7814, 4.3173", \
+                        "0.34691, 0.36667, 0.41829, 0.55319, 0.90931, 1.8582, 4.3926", \
+                        "0.53853, 0.55893, 0.61143, 0.74655, 1.1002, 2.0433, 4.5718", \
+                        "0.94721, 0.96975, 1.0273, 1.1716, 1.5354, 2.4793, 4.9964");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10304, 0.11464, 0.14360, 0.21394, 0.38189, 0.77941, 1.7118", \
-                        "0.10815, 0.11974, 0.14874, 0.21910, 0.38709, 0.78463, 1.7168", \
-                        "0.12245, 0.13415, 0.16327, 0.23378, 0.40185, 0.79933, 1.7316", \
-                        "0.16205, 0.17379, 0.20316, 0.27409, 0.44255, 0.84039, 1.7725", \
-                        "0.26045, 0.27212, 0.30149, 0.37274, 0.54198, 0.94081, 1.8741", \
-                        "0.47549, 0.49064, 0.52561, 0.59997, 0.77021, 1.1708, 2.1069", \
-                        "0.90365, 0.92526, 0.97577, 1.0814, 1.2817, 1.6878, 2.6285");
+                    values ("0.11450, 0.12578, 0.15447, 0.22542, 0.39666, 0.80429, 1.7640", \
+                        "0.11964, 0.13090, 0.15963, 0.23058, 0.40181, 0.80943, 1.7691", \
+                        "0.13417, 0.14551, 0.17429, 0.24527, 0.41653, 0.82415, 1.7839", \
+                        "0.17423, 0.18563, 0.21457, 0.28584, 0.45735, 0.86510, 1.8249", \
+                        "0.27273, 0.28418, 0.31334, 0.38501, 0.55722, 0.96583, 1.9264", \
+                        "0.48907, 0.50345, 0.53734, 0.61225, 0.78619, 1.1968, 2.1599", \
+                        "0.91567, 0.93667, 0.98608, 1.0920, 1.2963, 1.7151, 2.6834");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.095435, 0.11308, 0.15998, 0.28606, 0.62551, 1.5335, 3.9601", \
-                        "0.095425, 0.11300, 0.16008, 0.28603, 0.62551, 1.5335, 3.9600", \
-                        "0.095455, 0.11284, 0.15986, 0.28617, 0.62546, 1.5335, 3.9600", \
-                        "0.095433, 0.11285, 0.16000, 0.28620, 0.62549, 1.5336, 3.9601", \
-                        "0.095835, 0.11314, 0.15989, 0.28632, 0.62553, 1.5337, 3.9599", \
-                        "0.098857, 0.11653, 0.16220, 0.28701, 0.62563, 1.5338, 3.9601", \
-                        "0.10360, 0.12079, 0.16713, 0.29202, 0.62802, 1.5337, 3.9603");
+                    values ("0.12898, 0.14875, 0.20118, 0.34272, 0.72197, 1.7366, 4.4477", \
+                        "0.12895, 0.14838, 0.20128, 0.34271, 0.72197, 1.7366, 4.4478", \
+                        "0.12880, 0.14857, 0.20146, 0.34258, 0.72195, 1.7368, 4.4478", \
+                        "0.12885, 0.14870, 0.20136, 0.34257, 0.72183, 1.7367, 4.4479", \
+                        "0.12912, 0.14878, 0.20164, 0.34274, 0.72199, 1.7367, 4.4478", \
+                        "0.13192, 0.15104, 0.20264, 0.34290, 0.72198, 1.7368, 4.4480", \
+                        "0.13650, 0.15603, 0.20819, 0.34782, 0.72299, 1.7368, 4.4477");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070694, 0.081913, 0.11014, 0.17761, 0.33228, 0.68748, 1.5325", \
-                        "0.070704, 0.081948, 0.11017, 0.17757, 0.33226, 0.68749, 1.5326", \
-                        "0.070772, 0.081998, 0.11021, 0.17763, 0.33228, 0.68748, 1.5327", \
-                        "0.071435, 0.082548, 0.11063, 0.17789, 0.33246, 0.68760, 1.5327", \
-                        "0.078636, 0.088225, 0.11394, 0.17964, 0.33341, 0.68813, 1.5331", \
-                        "0.11780, 0.12620, 0.14659, 0.19817, 0.33892, 0.69069, 1.5345", \
-                        "0.18662, 0.19837, 0.22543, 0.28353, 0.40096, 0.70626, 1.5404");
+                    values ("0.082859, 0.093743, 0.12155, 0.18920, 0.34763, 0.71884, 1.6143", \
+                        "0.082838, 0.093746, 0.12154, 0.18918, 0.34761, 0.71883, 1.6143", \
+                        "0.082879, 0.093760, 0.12158, 0.18919, 0.34758, 0.71874, 1.6139", \
+                        "0.083437, 0.094245, 0.12200, 0.18948, 0.34778, 0.71888, 1.6139", \
+                        "0.089587, 0.099188, 0.12532, 0.19152, 0.34906, 0.71979, 1.6146", \
+                        "0.12698, 0.13529, 0.15590, 0.20949, 0.35563, 0.72304, 1.6165", \
+                        "0.19508, 0.20657, 0.23328, 0.29271, 0.41616, 0.74090, 1.6254");
                 }
             }
         }

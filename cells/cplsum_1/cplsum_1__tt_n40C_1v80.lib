@@ -90,27 +90,27 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
         }
         pin ("CIN") {
             direction : "input";
-            capacitance : 0.0079831;
-            rise_capacitance : 0.0051882;
-            fall_capacitance : 0.010778;
+            capacitance : 0.0083960;
+            rise_capacitance : 0.0055235;
+            fall_capacitance : 0.011268;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("H") {
             direction : "input";
-            capacitance : 0.0010312;
-            rise_capacitance : 0.0010314;
-            fall_capacitance : 0.0010311;
+            capacitance : 0.0011501;
+            rise_capacitance : 0.0011499;
+            fall_capacitance : 0.0011504;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("HN") {
             direction : "input";
-            capacitance : 0.00098016;
-            rise_capacitance : 0.00097948;
-            fall_capacitance : 0.00098084;
+            capacitance : 0.0011227;
+            rise_capacitance : 0.0011231;
+            fall_capacitance : 0.0011224;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -118,7 +118,7 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
         pin ("S") {
             direction : "output";
             function : "((!CIN&H)|(CIN&!H))";
-            max_capacitance : 0.062097;
+            max_capacitance : 0.053838;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16312, 0.18056, 0.22598, 0.34278, 0.64356, 1.4365, 3.5504", \
-                        "0.16736, 0.18479, 0.23014, 0.34695, 0.64795, 1.4410, 3.5548", \
-                        "0.17711, 0.19437, 0.23927, 0.35560, 0.65713, 1.4509, 3.5649", \
-                        "0.19751, 0.21444, 0.25873, 0.37439, 0.67681, 1.4724, 3.5873", \
-                        "0.24567, 0.26254, 0.30649, 0.42135, 0.72353, 1.5210, 3.6378", \
-                        "0.41994, 0.44365, 0.49743, 0.60921, 0.88651, 1.6251, 3.7451", \
-                        "0.76632, 0.80338, 0.88770, 1.0575, 1.3690, 2.1061, 4.0507");
+                    values ("0.20194, 0.22050, 0.26889, 0.39571, 0.73577, 1.6547, 4.1208", \
+                        "0.20632, 0.22491, 0.27343, 0.40055, 0.74081, 1.6596, 4.1255", \
+                        "0.21539, 0.23398, 0.28260, 0.41027, 0.75115, 1.6698, 4.1353", \
+                        "0.23249, 0.25119, 0.30031, 0.42935, 0.77198, 1.6911, 4.1561", \
+                        "0.28169, 0.29817, 0.34475, 0.47486, 0.81917, 1.7390, 4.2032", \
+                        "0.47561, 0.49679, 0.54655, 0.66355, 0.96786, 1.8404, 4.3040", \
+                        "0.84953, 0.88281, 0.96100, 1.1256, 1.4508, 2.2606, 4.5229");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17318, 0.18617, 0.21822, 0.29633, 0.48727, 0.95539, 2.1065", \
-                        "0.17802, 0.19107, 0.22315, 0.30129, 0.49220, 0.96029, 2.1114", \
-                        "0.19140, 0.20446, 0.23664, 0.31487, 0.50574, 0.97377, 2.1248", \
-                        "0.22523, 0.23824, 0.27055, 0.34901, 0.53996, 1.0079, 2.1588", \
-                        "0.30352, 0.31650, 0.34904, 0.42810, 0.61957, 1.0876, 2.2386", \
-                        "0.45219, 0.46539, 0.49821, 0.57858, 0.77204, 1.2416, 2.3938", \
-                        "0.71883, 0.73249, 0.76603, 0.84559, 1.0399, 1.5169, 2.6754");
+                    values ("0.18028, 0.19272, 0.22449, 0.30431, 0.50206, 0.98879, 2.1889", \
+                        "0.18613, 0.19849, 0.23030, 0.31016, 0.50785, 0.99452, 2.1946", \
+                        "0.20062, 0.21309, 0.24493, 0.32477, 0.52241, 1.0090, 2.2091", \
+                        "0.23527, 0.24785, 0.27985, 0.35986, 0.55736, 1.0438, 2.2437", \
+                        "0.31463, 0.32735, 0.35967, 0.44003, 0.63770, 1.1240, 2.3238", \
+                        "0.46569, 0.47862, 0.51134, 0.59258, 0.79111, 1.2778, 2.4777", \
+                        "0.73483, 0.74819, 0.78182, 0.86425, 1.0641, 1.5518, 2.7525");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.086923, 0.10566, 0.15646, 0.29264, 0.65689, 1.6306, 4.2314", \
-                        "0.086906, 0.10592, 0.15651, 0.29243, 0.65680, 1.6307, 4.2315", \
-                        "0.086899, 0.10589, 0.15652, 0.29263, 0.65690, 1.6307, 4.2314", \
-                        "0.087006, 0.10587, 0.15644, 0.29255, 0.65679, 1.6306, 4.2314", \
-                        "0.087762, 0.10617, 0.15672, 0.29264, 0.65690, 1.6306, 4.2313", \
-                        "0.12571, 0.14297, 0.18199, 0.29425, 0.65711, 1.6307, 4.2314", \
-                        "0.18422, 0.20928, 0.26535, 0.38073, 0.67097, 1.6309, 4.2316");
+                    values ("0.12152, 0.14265, 0.19834, 0.34840, 0.75014, 1.8246, 4.6939", \
+                        "0.12174, 0.14228, 0.19843, 0.34834, 0.75012, 1.8246, 4.6940", \
+                        "0.12184, 0.14250, 0.19842, 0.34842, 0.75025, 1.8245, 4.6940", \
+                        "0.12184, 0.14239, 0.19857, 0.34832, 0.75018, 1.8245, 4.6942", \
+                        "0.12187, 0.14276, 0.19826, 0.34853, 0.75020, 1.8246, 4.6942", \
+                        "0.14480, 0.16054, 0.20522, 0.34885, 0.75032, 1.8246, 4.6940", \
+                        "0.20952, 0.23293, 0.28799, 0.40741, 0.75258, 1.8247, 4.6943");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079216, 0.092746, 0.12749, 0.21329, 0.41576, 0.88429, 1.9793", \
-                        "0.079203, 0.092773, 0.12748, 0.21330, 0.41577, 0.88429, 1.9793", \
-                        "0.079897, 0.093313, 0.12795, 0.21358, 0.41580, 0.88430, 1.9793", \
-                        "0.085031, 0.098412, 0.13036, 0.21327, 0.41573, 0.88425, 1.9792", \
-                        "0.094415, 0.10841, 0.14303, 0.22066, 0.41574, 0.88426, 1.9793", \
-                        "0.11786, 0.13115, 0.16399, 0.24414, 0.43263, 0.88495, 1.9795", \
-                        "0.17537, 0.19011, 0.22438, 0.29863, 0.47887, 0.92329, 1.9845");
+                    values ("0.095687, 0.10915, 0.14379, 0.22936, 0.43377, 0.91441, 2.0536", \
+                        "0.095640, 0.10912, 0.14374, 0.22932, 0.43378, 0.91444, 2.0536", \
+                        "0.095574, 0.10906, 0.14370, 0.22928, 0.43374, 0.91443, 2.0535", \
+                        "0.096268, 0.10903, 0.14361, 0.22923, 0.43370, 0.91440, 2.0536", \
+                        "0.10868, 0.12138, 0.15463, 0.23790, 0.43806, 0.91622, 2.0547", \
+                        "0.13193, 0.14355, 0.17454, 0.25731, 0.46075, 0.93023, 2.0612", \
+                        "0.19339, 0.20554, 0.23459, 0.30716, 0.50061, 0.97662, 2.0907");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026602, 0.028980, 0.035131, 0.051105, 0.093104, 0.20719, 0.51029", \
-                        "0.026655, 0.028971, 0.035061, 0.050942, 0.092998, 0.20707, 0.51003", \
-                        "0.027422, 0.029674, 0.035649, 0.051373, 0.092878, 0.20709, 0.51024", \
-                        "0.030274, 0.032503, 0.038399, 0.054022, 0.095311, 0.20817, 0.51154", \
-                        "0.037250, 0.039722, 0.046032, 0.062021, 0.10350, 0.21271, 0.51632", \
-                        "0.051166, 0.054288, 0.062049, 0.080362, 0.12370, 0.23386, 0.52857", \
-                        "0.080430, 0.084491, 0.094474, 0.11740, 0.16770, 0.28270, 0.57468");
+                    values ("0.031932, 0.034340, 0.040590, 0.056596, 0.097931, 0.20964, 0.52262", \
+                        "0.031822, 0.034197, 0.040385, 0.056372, 0.097792, 0.20965, 0.52261", \
+                        "0.032295, 0.034617, 0.040719, 0.056609, 0.098102, 0.20980, 0.52271", \
+                        "0.034758, 0.037038, 0.043062, 0.058845, 0.10032, 0.21090, 0.52377", \
+                        "0.041765, 0.044145, 0.050318, 0.066207, 0.10773, 0.21719, 0.52778", \
+                        "0.056398, 0.059294, 0.066512, 0.083885, 0.12651, 0.23654, 0.53814", \
+                        "0.085878, 0.089545, 0.098635, 0.11997, 0.16813, 0.28172, 0.57276");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023519, 0.022225, 0.018693, 0.0090721, -0.016719, -0.085564, -0.26928", \
-                        "0.023255, 0.021970, 0.018461, 0.0088437, -0.016960, -0.085807, -0.26953", \
-                        "0.022968, 0.021699, 0.018182, 0.0085672, -0.017247, -0.086061, -0.26981", \
-                        "0.022740, 0.021461, 0.017960, 0.0083852, -0.017413, -0.086271, -0.27001", \
-                        "0.022494, 0.021212, 0.017727, 0.0082196, -0.017515, -0.086343, -0.27009", \
-                        "0.022392, 0.021094, 0.017608, 0.0081489, -0.017480, -0.086272, -0.27000", \
-                        "0.022672, 0.021357, 0.017844, 0.0083802, -0.017172, -0.085870, -0.26960");
+                    values ("0.022393, 0.021000, 0.017305, 0.0075284, -0.018363, -0.087235, -0.27097", \
+                        "0.022286, 0.020900, 0.017209, 0.0074319, -0.018463, -0.087338, -0.27108", \
+                        "0.022200, 0.020819, 0.017137, 0.0073614, -0.018544, -0.087430, -0.27118", \
+                        "0.022140, 0.020769, 0.017105, 0.0073484, -0.018565, -0.087473, -0.27123", \
+                        "0.022078, 0.020720, 0.017090, 0.0073826, -0.018518, -0.087431, -0.27121", \
+                        "0.022129, 0.020777, 0.017167, 0.0075036, -0.018337, -0.087252, -0.27106", \
+                        "0.022502, 0.021150, 0.017543, 0.0078992, -0.017889, -0.086783, -0.27061");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16312, 0.18056, 0.22598, 0.34278, 0.64356, 1.4365, 3.5504", \
-                        "0.16736, 0.18479, 0.23014, 0.34695, 0.64795, 1.4410, 3.5548", \
-                        "0.17711, 0.19437, 0.23927, 0.35560, 0.65713, 1.4509, 3.5649", \
-                        "0.19751, 0.21444, 0.25873, 0.37439, 0.67681, 1.4724, 3.5873", \
-                        "0.24567, 0.26254, 0.30649, 0.42135, 0.72353, 1.5210, 3.6378", \
-                        "0.34254, 0.36019, 0.40546, 0.52193, 0.82558, 1.6251, 3.7451", \
-                        "0.53090, 0.55027, 0.59927, 0.72232, 1.0363, 1.8480, 3.9773");
+                    values ("0.20194, 0.22050, 0.26889, 0.39571, 0.73577, 1.6547, 4.1208", \
+                        "0.20632, 0.22491, 0.27343, 0.40055, 0.74081, 1.6596, 4.1255", \
+                        "0.21539, 0.23398, 0.28260, 0.41027, 0.75115, 1.6698, 4.1353", \
+                        "0.23249, 0.25119, 0.30031, 0.42935, 0.77198, 1.6911, 4.1561", \
+                        "0.27633, 0.29522, 0.34475, 0.47486, 0.81917, 1.7390, 4.2032", \
+                        "0.36872, 0.38839, 0.43938, 0.57168, 0.91892, 1.8404, 4.3040", \
+                        "0.54934, 0.57086, 0.62570, 0.76535, 1.1235, 2.0558, 4.5229");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17318, 0.18617, 0.21822, 0.29633, 0.48727, 0.95539, 2.1065", \
-                        "0.17802, 0.19107, 0.22315, 0.30129, 0.49220, 0.96029, 2.1114", \
-                        "0.19140, 0.20446, 0.23664, 0.31487, 0.50574, 0.97377, 2.1248", \
-                        "0.22523, 0.23824, 0.27055, 0.34901, 0.53996, 1.0079, 2.1588", \
-                        "0.30352, 0.31650, 0.34904, 0.42810, 0.61957, 1.0876, 2.2386", \
-                        "0.45219, 0.46539, 0.49821, 0.57858, 0.77204, 1.2416, 2.3938", \
-                        "0.71883, 0.73249, 0.76603, 0.84559, 1.0399, 1.5169, 2.6754");
+                    values ("0.18028, 0.19272, 0.22449, 0.30431, 0.50206, 0.98879, 2.1889", \
+                        "0.18613, 0.19849, 0.23030, 0.31016, 0.50785, 0.99452, 2.1946", \
+                        "0.20062, 0.21309, 0.24493, 0.32477, 0.52241, 1.0090, 2.2091", \
+                        "0.23527, 0.24785, 0.27985, 0.35986, 0.55736, 1.0438, 2.2437", \
+                        "0.31463, 0.32735, 0.35967, 0.44003, 0.63770, 1.1240, 2.3238", \
+                        "0.46569, 0.47862, 0.51134, 0.59258, 0.79111, 1.2778, 2.4777", \
+                        "0.73483, 0.74819, 0.78182, 0.86425, 1.0641, 1.5518, 2.7525");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.086923, 0.10566, 0.15646, 0.29264, 0.65689, 1.6306, 4.2314", \
-                        "0.086906, 0.10592, 0.15651, 0.29243, 0.65680, 1.6307, 4.2315", \
-                        "0.086899, 0.10589, 0.15652, 0.29263, 0.65690, 1.6307, 4.2314", \
-                        "0.087006, 0.10587, 0.15644, 0.29255, 0.65679, 1.6306, 4.2314", \
-                        "0.087762, 0.10617, 0.15672, 0.29264, 0.65690, 1.6306, 4.2313", \
-                        "0.090184, 0.10869, 0.15835, 0.29374, 0.65711, 1.6307, 4.2314", \
-                        "0.094832, 0.11290, 0.16225, 0.29693, 0.65986, 1.6309, 4.2316");
+                    values ("0.12152, 0.14265, 0.19834, 0.34840, 0.75014, 1.8246, 4.6939", \
+                        "0.12174, 0.14228, 0.19843, 0.34834, 0.75012, 1.8246, 4.6940", \
+                        "0.12184, 0.14250, 0.19842, 0.34842, 0.75025, 1.8245, 4.6940", \
+                        "0.12184, 0.14239, 0.19857, 0.34832, 0.75018, 1.8245, 4.6942", \
+                        "0.12187, 0.14276, 0.19826, 0.34853, 0.75020, 1.8246, 4.6942", \
+                        "0.12425, 0.14426, 0.19916, 0.34885, 0.75032, 1.8246, 4.6940", \
+                        "0.12857, 0.14897, 0.20372, 0.35202, 0.75258, 1.8247, 4.6943");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079216, 0.092746, 0.12749, 0.21329, 0.41576, 0.88429, 1.9793", \
-                        "0.079203, 0.092773, 0.12748, 0.21330, 0.41577, 0.88429, 1.9793", \
-                        "0.079240, 0.092684, 0.12747, 0.21325, 0.41575, 0.88430, 1.9793", \
-                        "0.079261, 0.092710, 0.12749, 0.21327, 0.41573, 0.88425, 1.9792", \
-                        "0.079596, 0.092958, 0.12763, 0.21333, 0.41574, 0.88426, 1.9793", \
-                        "0.084015, 0.096621, 0.13038, 0.21528, 0.41724, 0.88495, 1.9795", \
-                        "0.094118, 0.10593, 0.13688, 0.21763, 0.42042, 0.89314, 1.9845");
+                    values ("0.095687, 0.10915, 0.14379, 0.22936, 0.43377, 0.91441, 2.0536", \
+                        "0.095640, 0.10912, 0.14374, 0.22932, 0.43378, 0.91444, 2.0536", \
+                        "0.095574, 0.10906, 0.14370, 0.22928, 0.43374, 0.91443, 2.0535", \
+                        "0.095527, 0.10901, 0.14361, 0.22923, 0.43370, 0.91440, 2.0536", \
+                        "0.095724, 0.10914, 0.14369, 0.22923, 0.43364, 0.91440, 2.0535", \
+                        "0.097667, 0.11087, 0.14507, 0.23026, 0.43435, 0.91480, 2.0539", \
+                        "0.10430, 0.11696, 0.14995, 0.23346, 0.43594, 0.91576, 2.0546");
                 }
             }
             timing () {
@@ -257,46 +257,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.099311, 0.11471, 0.15548, 0.26153, 0.53716, 1.2649, 3.2028", \
-                        "0.10520, 0.12042, 0.16080, 0.26641, 0.54218, 1.2704, 3.2086", \
-                        "0.11946, 0.13442, 0.17428, 0.27930, 0.55503, 1.2839, 3.2228", \
-                        "0.15537, 0.17011, 0.20949, 0.31387, 0.58936, 1.3187, 3.2584", \
-                        "0.24289, 0.25790, 0.29753, 0.40186, 0.67714, 1.4068, 3.3474", \
-                        "0.41994, 0.44365, 0.49743, 0.60921, 0.88651, 1.6171, 3.5588", \
-                        "0.76632, 0.80338, 0.88770, 1.0575, 1.3690, 2.1061, 4.0507");
+                    values ("0.14100, 0.15807, 0.20277, 0.31885, 0.62168, 1.4226, 3.5564", \
+                        "0.14612, 0.16303, 0.20747, 0.32337, 0.62655, 1.4280, 3.5621", \
+                        "0.15941, 0.17607, 0.22001, 0.33547, 0.63890, 1.4411, 3.5759", \
+                        "0.19430, 0.21074, 0.25427, 0.36912, 0.67235, 1.4753, 3.6111", \
+                        "0.28169, 0.29817, 0.34166, 0.45626, 0.75914, 1.5624, 3.6993", \
+                        "0.47561, 0.49679, 0.54655, 0.66355, 0.96786, 1.7718, 3.9096", \
+                        "0.84953, 0.88281, 0.96100, 1.1256, 1.4508, 2.2606, 4.4010");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.093663, 0.10660, 0.13889, 0.21786, 0.40998, 0.87912, 2.0310", \
-                        "0.089670, 0.10274, 0.13524, 0.21443, 0.40676, 0.87606, 2.0281", \
-                        "0.085275, 0.098537, 0.13138, 0.21097, 0.40371, 0.87333, 2.0256", \
-                        "0.081612, 0.095658, 0.12846, 0.20829, 0.40133, 0.87115, 2.0234", \
-                        "0.069630, 0.085880, 0.12343, 0.20782, 0.40005, 0.86909, 2.0205", \
-                        "0.040022, 0.058636, 0.10218, 0.19577, 0.40294, 0.87144, 2.0204", \
-                        "-0.049684, -0.024256, 0.034803, 0.15170, 0.38389, 0.89041, 2.0417");
+                    values ("0.11676, 0.12930, 0.16126, 0.24103, 0.43798, 0.92322, 2.1216", \
+                        "0.11476, 0.12731, 0.15920, 0.23897, 0.43587, 0.92106, 2.1193", \
+                        "0.11215, 0.12470, 0.15670, 0.23666, 0.43380, 0.91922, 2.1176", \
+                        "0.10957, 0.12238, 0.15498, 0.23591, 0.43418, 0.92063, 2.1199", \
+                        "0.099947, 0.11415, 0.14979, 0.23596, 0.43776, 0.92733, 2.1295", \
+                        "0.076040, 0.092161, 0.13134, 0.22433, 0.44096, 0.94149, 2.1510", \
+                        "0.00064523, 0.023495, 0.075502, 0.18729, 0.42450, 0.95930, 2.1946");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.076996, 0.096538, 0.14781, 0.28335, 0.64314, 1.6038, 4.1691", \
-                        "0.077073, 0.096593, 0.14787, 0.28330, 0.64314, 1.6037, 4.1692", \
-                        "0.077074, 0.096551, 0.14801, 0.28324, 0.64305, 1.6038, 4.1693", \
-                        "0.077242, 0.096579, 0.14787, 0.28345, 0.64316, 1.6037, 4.1692", \
-                        "0.085126, 0.10211, 0.14918, 0.28352, 0.64308, 1.6038, 4.1692", \
-                        "0.12571, 0.14297, 0.18199, 0.29425, 0.64326, 1.6038, 4.1692", \
-                        "0.18422, 0.20928, 0.26535, 0.38073, 0.67097, 1.6038, 4.1693");
+                    values ("0.11182, 0.13229, 0.18712, 0.33415, 0.72739, 1.7780, 4.5838", \
+                        "0.11180, 0.13233, 0.18722, 0.33404, 0.72751, 1.7780, 4.5838", \
+                        "0.11178, 0.13243, 0.18718, 0.33405, 0.72753, 1.7780, 4.5838", \
+                        "0.11199, 0.13224, 0.18728, 0.33408, 0.72753, 1.7782, 4.5837", \
+                        "0.11296, 0.13256, 0.18729, 0.33429, 0.72754, 1.7782, 4.5838", \
+                        "0.14480, 0.16054, 0.20522, 0.33758, 0.72760, 1.7782, 4.5839", \
+                        "0.20952, 0.23293, 0.28799, 0.40741, 0.74298, 1.7783, 4.5839");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.078308, 0.092117, 0.12720, 0.21317, 0.41561, 0.88404, 1.9790", \
-                        "0.078907, 0.092490, 0.12746, 0.21330, 0.41567, 0.88409, 1.9791", \
-                        "0.079897, 0.093313, 0.12795, 0.21358, 0.41580, 0.88414, 1.9791", \
-                        "0.085031, 0.098412, 0.13036, 0.21298, 0.41563, 0.88410, 1.9790", \
-                        "0.094415, 0.10841, 0.14303, 0.22066, 0.41463, 0.88280, 1.9784", \
-                        "0.11786, 0.13115, 0.16399, 0.24414, 0.43263, 0.88174, 1.9754", \
-                        "0.17537, 0.19011, 0.22438, 0.29863, 0.47887, 0.92329, 1.9745");
+                    values ("0.091578, 0.10514, 0.14004, 0.22613, 0.43132, 0.91254, 2.0521", \
+                        "0.091370, 0.10497, 0.13983, 0.22602, 0.43124, 0.91252, 2.0521", \
+                        "0.091514, 0.10510, 0.13993, 0.22612, 0.43131, 0.91259, 2.0521", \
+                        "0.096268, 0.10903, 0.14262, 0.22763, 0.43237, 0.91331, 2.0526", \
+                        "0.10868, 0.12138, 0.15463, 0.23790, 0.43806, 0.91622, 2.0547", \
+                        "0.13193, 0.14355, 0.17454, 0.25731, 0.46075, 0.93023, 2.0612", \
+                        "0.19339, 0.20554, 0.23459, 0.30716, 0.50061, 0.97662, 2.0907");
                 }
             }
             timing () {
@@ -306,46 +306,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14508, 0.16218, 0.20639, 0.32046, 0.61893, 1.4114, 3.5253", \
-                        "0.14970, 0.16669, 0.21080, 0.32490, 0.62357, 1.4162, 3.5302", \
-                        "0.16111, 0.17789, 0.22167, 0.33579, 0.63512, 1.4284, 3.5427", \
-                        "0.19016, 0.20679, 0.25029, 0.36427, 0.66431, 1.4587, 3.5737", \
-                        "0.25401, 0.27069, 0.31420, 0.42794, 0.72789, 1.5231, 3.6392", \
-                        "0.38127, 0.39885, 0.44413, 0.56050, 0.86296, 1.6600, 3.7779", \
-                        "0.63822, 0.65782, 0.70713, 0.83079, 1.1453, 1.9557, 4.0824");
+                    values ("0.18569, 0.20488, 0.25522, 0.38698, 0.73475, 1.6602, 4.1300", \
+                        "0.19039, 0.20958, 0.25990, 0.39163, 0.73931, 1.6647, 4.1344", \
+                        "0.20234, 0.22136, 0.27145, 0.40295, 0.75057, 1.6758, 4.1455", \
+                        "0.23316, 0.25201, 0.30168, 0.43258, 0.77972, 1.7046, 4.1740", \
+                        "0.30313, 0.32196, 0.37161, 0.50190, 0.84769, 1.7712, 4.2394", \
+                        "0.44632, 0.46608, 0.51730, 0.64982, 0.99631, 1.9176, 4.3826", \
+                        "0.73951, 0.76110, 0.81633, 0.95624, 1.3143, 2.2432, 4.7061");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10823, 0.12090, 0.15276, 0.23112, 0.42262, 0.89123, 2.0426", \
-                        "0.11340, 0.12615, 0.15805, 0.23650, 0.42807, 0.89670, 2.0481", \
-                        "0.12838, 0.14120, 0.17330, 0.25195, 0.44369, 0.91243, 2.0639", \
-                        "0.17033, 0.18336, 0.21589, 0.29512, 0.48741, 0.95644, 2.1080", \
-                        "0.27512, 0.28835, 0.32138, 0.40159, 0.59510, 1.0652, 2.2176", \
-                        "0.51555, 0.53119, 0.56653, 0.64815, 0.84367, 1.3163, 2.4712", \
-                        "1.0164, 1.0405, 1.0947, 1.2026, 1.4076, 1.8847, 3.0450");
+                    values ("0.12231, 0.13499, 0.16733, 0.24788, 0.44599, 0.93253, 2.1321", \
+                        "0.12741, 0.14007, 0.17247, 0.25305, 0.45115, 0.93771, 2.1373", \
+                        "0.14203, 0.15473, 0.18718, 0.26780, 0.46596, 0.95250, 2.1520", \
+                        "0.18367, 0.19640, 0.22901, 0.30986, 0.50815, 0.99470, 2.1941", \
+                        "0.28910, 0.30196, 0.33468, 0.41593, 0.61482, 1.1021, 2.3020", \
+                        "0.53135, 0.54587, 0.58040, 0.66322, 0.86383, 1.3528, 2.5548", \
+                        "1.0353, 1.0579, 1.1102, 1.2176, 1.4287, 1.9227, 3.1296");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.086997, 0.10573, 0.15651, 0.29242, 0.65684, 1.6306, 4.2314", \
-                        "0.087043, 0.10586, 0.15642, 0.29262, 0.65675, 1.6305, 4.2315", \
-                        "0.086927, 0.10587, 0.15654, 0.29258, 0.65677, 1.6305, 4.2315", \
-                        "0.086970, 0.10566, 0.15651, 0.29257, 0.65679, 1.6306, 4.2315", \
-                        "0.087685, 0.10629, 0.15664, 0.29263, 0.65692, 1.6305, 4.2314", \
-                        "0.089273, 0.10787, 0.15823, 0.29371, 0.65702, 1.6307, 4.2316", \
-                        "0.091990, 0.11039, 0.16010, 0.29574, 0.65946, 1.6309, 4.2316");
+                    values ("0.12183, 0.14273, 0.19831, 0.34825, 0.75015, 1.8246, 4.6939", \
+                        "0.12186, 0.14249, 0.19852, 0.34843, 0.75010, 1.8246, 4.6940", \
+                        "0.12148, 0.14269, 0.19855, 0.34837, 0.75026, 1.8246, 4.6942", \
+                        "0.12165, 0.14242, 0.19855, 0.34837, 0.75025, 1.8246, 4.6942", \
+                        "0.12181, 0.14259, 0.19857, 0.34853, 0.75016, 1.8245, 4.6942", \
+                        "0.12394, 0.14417, 0.19983, 0.34919, 0.75038, 1.8246, 4.6941", \
+                        "0.12584, 0.14635, 0.20194, 0.35169, 0.75251, 1.8247, 4.6943");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079225, 0.092890, 0.12773, 0.21346, 0.41588, 0.88431, 1.9794", \
-                        "0.079231, 0.092874, 0.12776, 0.21347, 0.41588, 0.88436, 1.9792", \
-                        "0.079251, 0.092952, 0.12780, 0.21357, 0.41591, 0.88432, 1.9794", \
-                        "0.079551, 0.093193, 0.12809, 0.21376, 0.41603, 0.88438, 1.9794", \
-                        "0.082245, 0.095291, 0.12950, 0.21451, 0.41641, 0.88464, 1.9794", \
-                        "0.11141, 0.12065, 0.14671, 0.22089, 0.41845, 0.88561, 1.9800", \
-                        "0.19026, 0.20189, 0.22979, 0.28740, 0.44360, 0.89058, 1.9823");
+                    values ("0.093990, 0.10752, 0.14229, 0.22810, 0.43288, 0.91377, 2.0531", \
+                        "0.093955, 0.10744, 0.14228, 0.22806, 0.43284, 0.91379, 2.0532", \
+                        "0.093861, 0.10743, 0.14216, 0.22798, 0.43274, 0.91374, 2.0531", \
+                        "0.093865, 0.10737, 0.14212, 0.22792, 0.43271, 0.91367, 2.0530", \
+                        "0.096264, 0.10936, 0.14354, 0.22883, 0.43329, 0.91404, 2.0533", \
+                        "0.12218, 0.13215, 0.15941, 0.23574, 0.43645, 0.91595, 2.0545", \
+                        "0.20138, 0.21296, 0.24038, 0.30029, 0.46331, 0.92409, 2.0593");
                 }
             }
             internal_power () {
@@ -353,24 +353,24 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023271, 0.025775, 0.032230, 0.048724, 0.091696, 0.20569, 0.50886", \
-                        "0.023412, 0.025900, 0.032326, 0.048834, 0.091850, 0.20587, 0.50906", \
-                        "0.024005, 0.026449, 0.032811, 0.049345, 0.092516, 0.20667, 0.50993", \
-                        "0.026388, 0.028809, 0.035130, 0.051659, 0.095007, 0.20941, 0.51283", \
-                        "0.032687, 0.035137, 0.041505, 0.058039, 0.10142, 0.21605, 0.51974", \
-                        "0.046124, 0.048693, 0.055293, 0.072164, 0.11594, 0.23096, 0.53519", \
-                        "0.074145, 0.076965, 0.084059, 0.10181, 0.14693, 0.26370, 0.56959");
+                    values ("0.025421, 0.027903, 0.034383, 0.051325, 0.095932, 0.21442, 0.52799", \
+                        "0.025555, 0.028027, 0.034505, 0.051440, 0.096039, 0.21452, 0.52809", \
+                        "0.026130, 0.028575, 0.035016, 0.051917, 0.096506, 0.21497, 0.52855", \
+                        "0.028363, 0.030779, 0.037149, 0.053957, 0.098474, 0.21690, 0.53047", \
+                        "0.034379, 0.036794, 0.043176, 0.059889, 0.10420, 0.22240, 0.53589", \
+                        "0.047318, 0.049842, 0.056392, 0.073367, 0.11775, 0.23562, 0.54878", \
+                        "0.074430, 0.077152, 0.084142, 0.10186, 0.14736, 0.26599, 0.57903");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013187, 0.011871, 0.0083159, -0.0012765, -0.027005, -0.095783, -0.27948", \
-                        "0.013141, 0.011829, 0.0082760, -0.0013083, -0.027032, -0.095808, -0.27950", \
-                        "0.013146, 0.011841, 0.0083071, -0.0012564, -0.026958, -0.095719, -0.27941", \
-                        "0.013335, 0.012040, 0.0085347, -0.00097670, -0.026634, -0.095366, -0.27904", \
-                        "0.014195, 0.012889, 0.0093786, -0.000098152, -0.025684, -0.094351, -0.27800", \
-                        "0.016829, 0.015479, 0.011898, 0.0023612, -0.023217, -0.091891, -0.27542", \
-                        "0.023454, 0.022053, 0.018355, 0.0086243, -0.017108, -0.085775, -0.26943");
+                    values ("0.012314, 0.010985, 0.0074120, -0.0021916, -0.027927, -0.096705, -0.28040", \
+                        "0.012274, 0.010947, 0.0073775, -0.0022208, -0.027951, -0.096727, -0.28042", \
+                        "0.012277, 0.010954, 0.0073918, -0.0021927, -0.027909, -0.096677, -0.28037", \
+                        "0.012506, 0.011182, 0.0076246, -0.0019420, -0.027635, -0.096386, -0.28007", \
+                        "0.013432, 0.012100, 0.0085242, -0.0010468, -0.026731, -0.095465, -0.27914", \
+                        "0.016022, 0.014666, 0.011055, 0.0014181, -0.024346, -0.093086, -0.27676", \
+                        "0.022381, 0.020992, 0.017307, 0.0075534, -0.018344, -0.087284, -0.27109");
                 }
             }
             timing () {
@@ -382,46 +382,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10992, 0.12542, 0.16579, 0.27044, 0.54441, 1.2710, 3.2085", \
-                        "0.11457, 0.12996, 0.17016, 0.27478, 0.54900, 1.2759, 3.2135", \
-                        "0.12600, 0.14117, 0.18111, 0.28571, 0.56039, 1.2879, 3.2258", \
-                        "0.15126, 0.16621, 0.20571, 0.30994, 0.58480, 1.3130, 3.2515", \
-                        "0.19812, 0.21318, 0.25279, 0.35682, 0.63165, 1.3604, 3.2997", \
-                        "0.28386, 0.29960, 0.34053, 0.44718, 0.72542, 1.4567, 3.3980", \
-                        "0.44726, 0.46488, 0.50935, 0.62203, 0.91087, 1.6568, 3.6083");
+                    values ("0.13451, 0.15109, 0.19465, 0.30872, 0.60948, 1.4091, 3.5423", \
+                        "0.13895, 0.15547, 0.19898, 0.31310, 0.61411, 1.4139, 3.5473", \
+                        "0.15003, 0.16644, 0.20986, 0.32415, 0.62563, 1.4259, 3.5596", \
+                        "0.17442, 0.19070, 0.23388, 0.34803, 0.64986, 1.4507, 3.5848", \
+                        "0.21967, 0.23610, 0.27930, 0.39353, 0.69559, 1.4972, 3.6319", \
+                        "0.30215, 0.31919, 0.36384, 0.48070, 0.78607, 1.5903, 3.7269", \
+                        "0.45963, 0.47813, 0.52589, 0.64851, 0.96459, 1.7829, 3.9291");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10823, 0.12090, 0.15276, 0.23112, 0.42262, 0.89123, 2.0426", \
-                        "0.11340, 0.12615, 0.15805, 0.23650, 0.42807, 0.89670, 2.0481", \
-                        "0.12838, 0.14120, 0.17330, 0.25195, 0.44369, 0.91243, 2.0639", \
-                        "0.17033, 0.18336, 0.21589, 0.29512, 0.48741, 0.95644, 2.1080", \
-                        "0.27512, 0.28835, 0.32138, 0.40159, 0.59510, 1.0652, 2.2176", \
-                        "0.51555, 0.53119, 0.56653, 0.64815, 0.84367, 1.3163, 2.4712", \
-                        "1.0164, 1.0405, 1.0947, 1.2026, 1.4076, 1.8847, 3.0450");
+                    values ("0.12231, 0.13499, 0.16733, 0.24788, 0.44599, 0.93253, 2.1321", \
+                        "0.12741, 0.14007, 0.17247, 0.25305, 0.45115, 0.93771, 2.1373", \
+                        "0.14203, 0.15473, 0.18718, 0.26780, 0.46596, 0.95250, 2.1520", \
+                        "0.18367, 0.19640, 0.22901, 0.30986, 0.50815, 0.99470, 2.1941", \
+                        "0.28910, 0.30196, 0.33468, 0.41593, 0.61482, 1.1021, 2.3020", \
+                        "0.53135, 0.54587, 0.58040, 0.66322, 0.86383, 1.3528, 2.5548", \
+                        "1.0353, 1.0579, 1.1102, 1.2176, 1.4287, 1.9227, 3.1294");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079640, 0.098361, 0.14874, 0.28355, 0.64305, 1.6037, 4.1693", \
-                        "0.079663, 0.098306, 0.14894, 0.28354, 0.64314, 1.6038, 4.1692", \
-                        "0.079560, 0.098305, 0.14895, 0.28348, 0.64315, 1.6038, 4.1692", \
-                        "0.079580, 0.098464, 0.14887, 0.28355, 0.64314, 1.6038, 4.1693", \
-                        "0.080730, 0.099523, 0.14947, 0.28357, 0.64308, 1.6038, 4.1693", \
-                        "0.082385, 0.10103, 0.15115, 0.28576, 0.64380, 1.6038, 4.1692", \
-                        "0.085020, 0.10343, 0.15302, 0.28758, 0.64742, 1.6057, 4.1694");
+                    values ("0.11125, 0.13200, 0.18702, 0.33411, 0.72748, 1.7781, 4.5838", \
+                        "0.11133, 0.13193, 0.18697, 0.33412, 0.72749, 1.7781, 4.5838", \
+                        "0.11140, 0.13180, 0.18709, 0.33410, 0.72750, 1.7781, 4.5839", \
+                        "0.11126, 0.13178, 0.18711, 0.33416, 0.72741, 1.7782, 4.5838", \
+                        "0.11245, 0.13297, 0.18755, 0.33426, 0.72755, 1.7781, 4.5837", \
+                        "0.11385, 0.13428, 0.18944, 0.33606, 0.72808, 1.7781, 4.5837", \
+                        "0.11591, 0.13600, 0.19109, 0.33834, 0.73168, 1.7795, 4.5840");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079225, 0.092890, 0.12773, 0.21346, 0.41588, 0.88431, 1.9794", \
-                        "0.079231, 0.092874, 0.12776, 0.21347, 0.41588, 0.88436, 1.9792", \
-                        "0.079251, 0.092952, 0.12780, 0.21357, 0.41591, 0.88432, 1.9794", \
-                        "0.079551, 0.093193, 0.12809, 0.21376, 0.41603, 0.88438, 1.9794", \
-                        "0.082245, 0.095291, 0.12950, 0.21451, 0.41641, 0.88464, 1.9794", \
-                        "0.11141, 0.12065, 0.14671, 0.22089, 0.41845, 0.88561, 1.9800", \
-                        "0.19026, 0.20189, 0.22979, 0.28740, 0.44360, 0.89058, 1.9823");
+                    values ("0.093990, 0.10752, 0.14229, 0.22810, 0.43288, 0.91377, 2.0531", \
+                        "0.093955, 0.10744, 0.14228, 0.22806, 0.43284, 0.91379, 2.0532", \
+                        "0.093861, 0.10743, 0.14216, 0.22798, 0.43274, 0.91374, 2.0531", \
+                        "0.093865, 0.10737, 0.14212, 0.22792, 0.43271, 0.91367, 2.0530", \
+                        "0.096264, 0.10936, 0.14354, 0.22883, 0.43329, 0.91404, 2.0533", \
+                        "0.12211, 0.13215, 0.15941, 0.23574, 0.43645, 0.91595, 2.0545", \
+                        "0.20138, 0.21296, 0.24038, 0.30029, 0.46331, 0.92409, 2.0593");
                 }
             }
             timing () {
@@ -433,46 +433,46 @@ library ("gatelabs__cplsum_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14508, 0.16218, 0.20639, 0.32046, 0.61893, 1.4114, 3.5253", \
-                        "0.14970, 0.16669, 0.21080, 0.32490, 0.62357, 1.4162, 3.5302", \
-                        "0.16111, 0.17789, 0.22167, 0.33579, 0.63512, 1.4284, 3.5427", \
-                        "0.19016, 0.20679, 0.25029, 0.36427, 0.66431, 1.4587, 3.5737", \
-                        "0.25401, 0.27069, 0.31420, 0.42794, 0.72789, 1.5231, 3.6392", \
-                        "0.38127, 0.39885, 0.44413, 0.56050, 0.86296, 1.6600, 3.7779", \
-                        "0.63822, 0.65782, 0.70713, 0.83079, 1.1453, 1.9557, 4.0824");
+                    values ("0.18569, 0.20488, 0.25522, 0.38698, 0.73475, 1.6602, 4.1300", \
+                        "0.19039, 0.20958, 0.25990, 0.39163, 0.73931, 1.6647, 4.1344", \
+                        "0.20234, 0.22136, 0.27145, 0.40295, 0.75057, 1.6758, 4.1455", \
+                        "0.23316, 0.25201, 0.30168, 0.43258, 0.77972, 1.7046, 4.1740", \
+                        "0.30313, 0.32196, 0.37161, 0.50190, 0.84769, 1.7712, 4.2394", \
+                        "0.44632, 0.46608, 0.51730, 0.64982, 0.99631, 1.9176, 4.3826", \
+                        "0.73951, 0.76110, 0.81633, 0.95624, 1.3143, 2.2432, 4.7061");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10211, 0.11473, 0.14648, 0.22487, 0.41658, 0.88546, 2.0371", \
-                        "0.10775, 0.12039, 0.15215, 0.23060, 0.42230, 0.89118, 2.0429", \
-                        "0.12355, 0.13641, 0.16842, 0.24702, 0.43881, 0.90767, 2.0594", \
-                        "0.16676, 0.17974, 0.21214, 0.29128, 0.48345, 0.95256, 2.1043", \
-                        "0.27262, 0.28567, 0.31844, 0.39843, 0.59174, 1.0618, 2.2143", \
-                        "0.51333, 0.52891, 0.56418, 0.64544, 0.84069, 1.3131, 2.4679", \
-                        "1.0137, 1.0379, 1.0921, 1.2000, 1.4048, 1.8817, 3.0418");
+                    values ("0.11496, 0.12743, 0.15933, 0.23929, 0.43672, 0.92261, 2.1216", \
+                        "0.12071, 0.13313, 0.16503, 0.24498, 0.44241, 0.92829, 2.1273", \
+                        "0.13687, 0.14937, 0.18135, 0.26141, 0.45883, 0.94469, 2.1437", \
+                        "0.18074, 0.19337, 0.22563, 0.30590, 0.50358, 0.98955, 2.1885", \
+                        "0.28722, 0.30005, 0.33272, 0.41373, 0.61228, 1.0990, 2.2984", \
+                        "0.52964, 0.54418, 0.57879, 0.66175, 0.86246, 1.3513, 2.5528", \
+                        "1.0335, 1.0561, 1.1084, 1.2161, 1.4277, 1.9226, 3.1296");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.086997, 0.10573, 0.15651, 0.29242, 0.65684, 1.6306, 4.2314", \
-                        "0.087043, 0.10586, 0.15642, 0.29262, 0.65675, 1.6305, 4.2315", \
-                        "0.086927, 0.10587, 0.15654, 0.29258, 0.65677, 1.6305, 4.2315", \
-                        "0.086970, 0.10566, 0.15651, 0.29257, 0.65679, 1.6306, 4.2315", \
-                        "0.087685, 0.10629, 0.15664, 0.29263, 0.65692, 1.6305, 4.2314", \
-                        "0.089273, 0.10787, 0.15823, 0.29371, 0.65702, 1.6307, 4.2316", \
-                        "0.091990, 0.11039, 0.16010, 0.29574, 0.65946, 1.6309, 4.2316");
+                    values ("0.12183, 0.14273, 0.19831, 0.34825, 0.75015, 1.8246, 4.6939", \
+                        "0.12186, 0.14249, 0.19852, 0.34843, 0.75010, 1.8246, 4.6940", \
+                        "0.12148, 0.14269, 0.19855, 0.34837, 0.75026, 1.8246, 4.6942", \
+                        "0.12165, 0.14242, 0.19855, 0.34837, 0.75025, 1.8246, 4.6942", \
+                        "0.12181, 0.14259, 0.19857, 0.34853, 0.75016, 1.8245, 4.6942", \
+                        "0.12394, 0.14417, 0.19983, 0.34919, 0.75038, 1.8246, 4.6941", \
+                        "0.12584, 0.14635, 0.20194, 0.35169, 0.75251, 1.8247, 4.6943");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.077699, 0.091645, 0.12689, 0.21302, 0.41551, 0.88397, 1.9790", \
-                        "0.077703, 0.091631, 0.12687, 0.21301, 0.41548, 0.88400, 1.9790", \
-                        "0.077773, 0.091679, 0.12695, 0.21301, 0.41551, 0.88401, 1.9791", \
-                        "0.078116, 0.091889, 0.12711, 0.21308, 0.41555, 0.88402, 1.9790", \
-                        "0.081155, 0.094146, 0.12850, 0.21388, 0.41595, 0.88425, 1.9791", \
-                        "0.11114, 0.12025, 0.14587, 0.22024, 0.41797, 0.88521, 1.9798", \
-                        "0.19005, 0.20185, 0.22952, 0.28736, 0.44338, 0.89021, 1.9820");
+                    values ("0.092723, 0.10626, 0.14110, 0.22700, 0.43198, 0.91306, 2.0526", \
+                        "0.092697, 0.10624, 0.14106, 0.22699, 0.43197, 0.91306, 2.0524", \
+                        "0.092693, 0.10625, 0.14100, 0.22699, 0.43197, 0.91301, 2.0525", \
+                        "0.093020, 0.10649, 0.14126, 0.22710, 0.43204, 0.91307, 2.0526", \
+                        "0.095736, 0.10882, 0.14291, 0.22817, 0.43268, 0.91355, 2.0528", \
+                        "0.12218, 0.13181, 0.15886, 0.23539, 0.43592, 0.91548, 2.0542", \
+                        "0.20125, 0.21280, 0.24020, 0.29995, 0.46264, 0.92349, 2.0588");
                 }
             }
         }

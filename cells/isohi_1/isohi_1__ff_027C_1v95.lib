@@ -92,9 +92,9 @@ library ("gatelabs__isohi_1__ff_027C_1v95") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0020817;
-            rise_capacitance : 0.0020778;
-            fall_capacitance : 0.0020857;
+            capacitance : 0.0021249;
+            rise_capacitance : 0.0021210;
+            fall_capacitance : 0.0021289;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isohi_1__ff_027C_1v95") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0019529;
-            rise_capacitance : 0.0019538;
-            fall_capacitance : 0.0019519;
+            capacitance : 0.0021010;
+            rise_capacitance : 0.0021013;
+            fall_capacitance : 0.0021007;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isohi_1__ff_027C_1v95") {
         pin ("X") {
             direction : "output";
             function : "(SLEEP|A)";
-            max_capacitance : 0.14609;
+            max_capacitance : 0.13069;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isohi_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049896, 0.056670, 0.073624, 0.11702, 0.23101, 0.53369, 1.3415", \
-                        "0.053673, 0.060443, 0.077365, 0.12076, 0.23469, 0.53755, 1.3454", \
-                        "0.062806, 0.069496, 0.086290, 0.12970, 0.24379, 0.54667, 1.3545", \
-                        "0.077308, 0.084113, 0.10094, 0.14429, 0.25847, 0.56146, 1.3694", \
-                        "0.090868, 0.098299, 0.11543, 0.15861, 0.27287, 0.57599, 1.3841", \
-                        "0.093433, 0.10247, 0.12146, 0.16488, 0.27884, 0.58219, 1.3903", \
-                        "0.059407, 0.070776, 0.094620, 0.14172, 0.25606, 0.55966, 1.3680");
+                    values ("0.051230, 0.058402, 0.076501, 0.12304, 0.24552, 0.57126, 1.4405", \
+                        "0.055031, 0.062203, 0.080268, 0.12681, 0.24926, 0.57502, 1.4443", \
+                        "0.064112, 0.071198, 0.089179, 0.13571, 0.25831, 0.58414, 1.4535", \
+                        "0.077968, 0.085136, 0.10309, 0.14960, 0.27226, 0.59823, 1.4676", \
+                        "0.090845, 0.098407, 0.11655, 0.16293, 0.28578, 0.61180, 1.4811", \
+                        "0.092388, 0.10129, 0.12075, 0.16719, 0.28979, 0.61598, 1.4856", \
+                        "0.055738, 0.066955, 0.090621, 0.13958, 0.26238, 0.58851, 1.4583");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.093386, 0.10011, 0.11461, 0.14449, 0.21040, 0.37557, 0.81451", \
-                        "0.097080, 0.10380, 0.11827, 0.14814, 0.21405, 0.37930, 0.81826", \
-                        "0.10606, 0.11278, 0.12721, 0.15708, 0.22300, 0.38824, 0.82719", \
-                        "0.12587, 0.13255, 0.14699, 0.17691, 0.24292, 0.40818, 0.84722", \
-                        "0.16055, 0.16790, 0.18358, 0.21527, 0.28270, 0.44817, 0.88712", \
-                        "0.22349, 0.23183, 0.24968, 0.28468, 0.35524, 0.52251, 0.96148", \
-                        "0.34591, 0.35581, 0.37684, 0.41790, 0.49529, 0.66502, 1.1050");
+                    values ("0.092529, 0.098964, 0.11299, 0.14250, 0.20864, 0.37511, 0.81773", \
+                        "0.096645, 0.10307, 0.11708, 0.14661, 0.21276, 0.37915, 0.82185", \
+                        "0.10598, 0.11238, 0.12640, 0.15593, 0.22211, 0.38860, 0.83122", \
+                        "0.12567, 0.13212, 0.14621, 0.17588, 0.24214, 0.40858, 0.85132", \
+                        "0.16006, 0.16714, 0.18251, 0.21398, 0.28167, 0.44827, 0.89081", \
+                        "0.22278, 0.23089, 0.24842, 0.28316, 0.35392, 0.52219, 0.96491", \
+                        "0.34600, 0.35563, 0.37638, 0.41719, 0.49471, 0.66555, 1.1088");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019536, 0.027487, 0.049464, 0.10969, 0.27145, 0.70300, 1.8563", \
-                        "0.019527, 0.027491, 0.049459, 0.10968, 0.27138, 0.70331, 1.8563", \
-                        "0.019576, 0.027515, 0.049424, 0.10972, 0.27131, 0.70335, 1.8566", \
-                        "0.021256, 0.028747, 0.050107, 0.10985, 0.27143, 0.70318, 1.8565", \
-                        "0.025220, 0.032044, 0.051809, 0.11038, 0.27171, 0.70339, 1.8566", \
-                        "0.032453, 0.039365, 0.057267, 0.11225, 0.27230, 0.70406, 1.8566", \
-                        "0.043243, 0.052202, 0.070972, 0.12057, 0.27527, 0.70553, 1.8575");
+                    values ("0.023116, 0.031893, 0.056087, 0.12200, 0.29883, 0.77044, 2.0310", \
+                        "0.023092, 0.031899, 0.056067, 0.12200, 0.29876, 0.77045, 2.0311", \
+                        "0.023121, 0.031916, 0.056072, 0.12182, 0.29876, 0.77070, 2.0309", \
+                        "0.024375, 0.032817, 0.056570, 0.12209, 0.29867, 0.77053, 2.0311", \
+                        "0.027799, 0.035486, 0.057879, 0.12252, 0.29912, 0.77070, 2.0307", \
+                        "0.034458, 0.041925, 0.062204, 0.12370, 0.29944, 0.77121, 2.0308", \
+                        "0.044976, 0.053986, 0.073887, 0.13002, 0.30125, 0.77198, 2.0313");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020806, 0.026015, 0.038133, 0.067272, 0.14436, 0.35956, 0.94507", \
-                        "0.020794, 0.025999, 0.038149, 0.067286, 0.14436, 0.35964, 0.94510", \
-                        "0.020816, 0.026027, 0.038178, 0.067300, 0.14436, 0.35964, 0.94489", \
-                        "0.021184, 0.026381, 0.038447, 0.067480, 0.14442, 0.35955, 0.94506", \
-                        "0.024737, 0.030212, 0.042497, 0.071186, 0.14639, 0.35992, 0.94496", \
-                        "0.030858, 0.036804, 0.049950, 0.078576, 0.15182, 0.36253, 0.94533", \
-                        "0.040893, 0.047652, 0.062547, 0.093014, 0.16339, 0.36667, 0.94735");
+                    values ("0.022115, 0.027283, 0.039614, 0.069470, 0.14830, 0.36805, 0.96617", \
+                        "0.022112, 0.027261, 0.039607, 0.069480, 0.14830, 0.36816, 0.96617", \
+                        "0.022125, 0.027312, 0.039622, 0.069475, 0.14829, 0.36805, 0.96621", \
+                        "0.022589, 0.027680, 0.039923, 0.069632, 0.14834, 0.36816, 0.96620", \
+                        "0.026093, 0.031448, 0.043859, 0.073186, 0.15029, 0.36844, 0.96631", \
+                        "0.032099, 0.038013, 0.051132, 0.080364, 0.15552, 0.37088, 0.96659", \
+                        "0.042019, 0.048739, 0.063747, 0.094515, 0.16691, 0.37483, 0.96834");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isohi_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0092537, 0.010956, 0.015405, 0.026953, 0.057327, 0.13817, 0.35380", \
-                        "0.0090968, 0.010791, 0.015228, 0.026766, 0.057163, 0.13803, 0.35363", \
-                        "0.0088993, 0.010578, 0.014966, 0.026526, 0.056940, 0.13780, 0.35346", \
-                        "0.0088365, 0.010467, 0.014817, 0.026348, 0.056787, 0.13768, 0.35335", \
-                        "0.0094347, 0.011025, 0.015301, 0.026755, 0.057196, 0.13812, 0.35384", \
-                        "0.011946, 0.013484, 0.017668, 0.029003, 0.059376, 0.14031, 0.35607", \
-                        "0.019150, 0.020605, 0.024656, 0.035811, 0.065993, 0.14683, 0.36261");
+                    values ("0.0086956, 0.010377, 0.014779, 0.026275, 0.056605, 0.13742, 0.35305", \
+                        "0.0085582, 0.010235, 0.014633, 0.026130, 0.056467, 0.13728, 0.35292", \
+                        "0.0083945, 0.010051, 0.014426, 0.025928, 0.056290, 0.13713, 0.35277", \
+                        "0.0083671, 0.0099945, 0.014329, 0.025812, 0.056201, 0.13707, 0.35273", \
+                        "0.0089663, 0.010557, 0.014828, 0.026256, 0.056646, 0.13755, 0.35323", \
+                        "0.011339, 0.012866, 0.017025, 0.028334, 0.058665, 0.13956, 0.35527", \
+                        "0.018249, 0.019670, 0.023609, 0.034523, 0.064469, 0.14522, 0.36094");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016114, 0.014599, 0.010548, -0.00053712, -0.030621, -0.11130, -0.32687", \
-                        "0.015908, 0.014393, 0.010334, -0.00075669, -0.030838, -0.11151, -0.32708", \
-                        "0.015717, 0.014202, 0.010128, -0.00096557, -0.031027, -0.11174, -0.32727", \
-                        "0.015584, 0.014034, 0.0099314, -0.0011615, -0.031215, -0.11187, -0.32741", \
-                        "0.015868, 0.014270, 0.010095, -0.0010445, -0.031078, -0.11168, -0.32722", \
-                        "0.017933, 0.016248, 0.011957, 0.00072445, -0.029334, -0.10992, -0.32543", \
-                        "0.024433, 0.022617, 0.018133, 0.0067178, -0.023441, -0.10404, -0.31953");
+                    values ("0.015753, 0.014199, 0.010022, -0.0012773, -0.031538, -0.11230, -0.32791", \
+                        "0.015617, 0.014066, 0.0098878, -0.0014071, -0.031663, -0.11243, -0.32804", \
+                        "0.015486, 0.013931, 0.0097504, -0.0015353, -0.031782, -0.11254, -0.32815", \
+                        "0.015366, 0.013799, 0.0096172, -0.0016406, -0.031857, -0.11260, -0.32821", \
+                        "0.015644, 0.014043, 0.0098276, -0.0014297, -0.031622, -0.11235, -0.32795", \
+                        "0.017667, 0.016001, 0.011703, 0.00037790, -0.029840, -0.11059, -0.32620", \
+                        "0.024020, 0.022247, 0.017797, 0.0063305, -0.023992, -0.10483, -0.32051");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isohi_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049896, 0.056670, 0.073624, 0.11702, 0.23101, 0.53369, 1.3415", \
-                        "0.053673, 0.060443, 0.077365, 0.12076, 0.23469, 0.53755, 1.3454", \
-                        "0.062806, 0.069496, 0.086290, 0.12970, 0.24379, 0.54667, 1.3545", \
-                        "0.077308, 0.084113, 0.10094, 0.14429, 0.25847, 0.56146, 1.3694", \
-                        "0.090868, 0.098299, 0.11543, 0.15861, 0.27287, 0.57599, 1.3841", \
-                        "0.093433, 0.10247, 0.12146, 0.16488, 0.27884, 0.58219, 1.3903", \
-                        "0.059407, 0.070776, 0.094620, 0.14172, 0.25606, 0.55966, 1.3680");
+                    values ("0.051230, 0.058402, 0.076501, 0.12304, 0.24552, 0.57126, 1.4405", \
+                        "0.055031, 0.062203, 0.080268, 0.12681, 0.24926, 0.57502, 1.4443", \
+                        "0.064112, 0.071198, 0.089179, 0.13571, 0.25831, 0.58414, 1.4535", \
+                        "0.077968, 0.085136, 0.10309, 0.14960, 0.27226, 0.59823, 1.4676", \
+                        "0.090845, 0.098407, 0.11655, 0.16293, 0.28578, 0.61180, 1.4811", \
+                        "0.092388, 0.10129, 0.12075, 0.16719, 0.28979, 0.61598, 1.4856", \
+                        "0.055738, 0.066955, 0.090621, 0.13958, 0.26238, 0.58851, 1.4583");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.093386, 0.10011, 0.11461, 0.14449, 0.21040, 0.37557, 0.81451", \
-                        "0.097080, 0.10380, 0.11827, 0.14814, 0.21405, 0.37930, 0.81826", \
-                        "0.10606, 0.11278, 0.12721, 0.15708, 0.22300, 0.38824, 0.82719", \
-                        "0.12587, 0.13255, 0.14699, 0.17691, 0.24292, 0.40818, 0.84722", \
-                        "0.16055, 0.16790, 0.18358, 0.21527, 0.28270, 0.44817, 0.88712", \
-                        "0.22349, 0.23183, 0.24968, 0.28468, 0.35524, 0.52251, 0.96148", \
-                        "0.34591, 0.35581, 0.37684, 0.41790, 0.49529, 0.66502, 1.1050");
+                    values ("0.092529, 0.098964, 0.11299, 0.14250, 0.20864, 0.37511, 0.81773", \
+                        "0.096645, 0.10307, 0.11708, 0.14661, 0.21276, 0.37915, 0.82185", \
+                        "0.10598, 0.11238, 0.12640, 0.15593, 0.22211, 0.38860, 0.83122", \
+                        "0.12567, 0.13212, 0.14621, 0.17588, 0.24214, 0.40858, 0.85132", \
+                        "0.16006, 0.16714, 0.18251, 0.21398, 0.28167, 0.44827, 0.89081", \
+                        "0.22278, 0.23089, 0.24842, 0.28316, 0.35392, 0.52219, 0.96491", \
+                        "0.34600, 0.35563, 0.37638, 0.41719, 0.49471, 0.66555, 1.1088");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019536, 0.027487, 0.049464, 0.10969, 0.27145, 0.70300, 1.8563", \
-                        "0.019527, 0.027491, 0.049459, 0.10968, 0.27138, 0.70331, 1.8563", \
-                        "0.019576, 0.027515, 0.049424, 0.10972, 0.27131, 0.70335, 1.8566", \
-                        "0.021256, 0.028747, 0.050107, 0.10985, 0.27143, 0.70318, 1.8565", \
-                        "0.025220, 0.032044, 0.051809, 0.11038, 0.27171, 0.70339, 1.8566", \
-                        "0.032453, 0.039365, 0.057267, 0.11225, 0.27230, 0.70406, 1.8566", \
-                        "0.043243, 0.052202, 0.070972, 0.12057, 0.27527, 0.70553, 1.8575");
+                    values ("0.023116, 0.031893, 0.056087, 0.12200, 0.29883, 0.77044, 2.0310", \
+                        "0.023092, 0.031899, 0.056067, 0.12200, 0.29876, 0.77045, 2.0311", \
+                        "0.023121, 0.031916, 0.056072, 0.12182, 0.29876, 0.77070, 2.0309", \
+                        "0.024375, 0.032817, 0.056570, 0.12209, 0.29867, 0.77053, 2.0311", \
+                        "0.027799, 0.035486, 0.057879, 0.12252, 0.29912, 0.77070, 2.0307", \
+                        "0.034458, 0.041925, 0.062204, 0.12370, 0.29944, 0.77121, 2.0308", \
+                        "0.044976, 0.053986, 0.073887, 0.13002, 0.30125, 0.77198, 2.0313");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020806, 0.026015, 0.038133, 0.067272, 0.14436, 0.35956, 0.94507", \
-                        "0.020794, 0.025999, 0.038149, 0.067286, 0.14436, 0.35964, 0.94510", \
-                        "0.020816, 0.026027, 0.038178, 0.067300, 0.14436, 0.35964, 0.94489", \
-                        "0.021184, 0.026381, 0.038447, 0.067480, 0.14442, 0.35955, 0.94506", \
-                        "0.024737, 0.030212, 0.042497, 0.071186, 0.14639, 0.35992, 0.94496", \
-                        "0.030858, 0.036804, 0.049950, 0.078576, 0.15182, 0.36253, 0.94533", \
-                        "0.040893, 0.047652, 0.062547, 0.093014, 0.16339, 0.36667, 0.94735");
+                    values ("0.022115, 0.027283, 0.039614, 0.069470, 0.14830, 0.36805, 0.96617", \
+                        "0.022112, 0.027261, 0.039607, 0.069480, 0.14830, 0.36816, 0.96617", \
+                        "0.022125, 0.027312, 0.039622, 0.069475, 0.14829, 0.36805, 0.96621", \
+                        "0.022589, 0.027680, 0.039923, 0.069632, 0.14834, 0.36816, 0.96620", \
+                        "0.026093, 0.031448, 0.043859, 0.073186, 0.15029, 0.36844, 0.96631", \
+                        "0.032099, 0.038013, 0.051132, 0.080364, 0.15552, 0.37088, 0.96659", \
+                        "0.042019, 0.048739, 0.063747, 0.094515, 0.16691, 0.37483, 0.96834");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isohi_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043924, 0.050689, 0.067572, 0.11081, 0.22448, 0.52716, 1.3348", \
-                        "0.047820, 0.054541, 0.071394, 0.11466, 0.22838, 0.53107, 1.3388", \
-                        "0.056278, 0.062908, 0.079653, 0.12296, 0.23691, 0.53962, 1.3474", \
-                        "0.067230, 0.074074, 0.090875, 0.13418, 0.24822, 0.55109, 1.3589", \
-                        "0.075372, 0.083012, 0.10031, 0.14344, 0.25762, 0.56064, 1.3685", \
-                        "0.069201, 0.078787, 0.098696, 0.14256, 0.25648, 0.55964, 1.3676", \
-                        "0.018613, 0.030746, 0.056446, 0.10622, 0.22164, 0.52570, 1.3338");
+                    values ("0.045646, 0.052752, 0.070725, 0.11700, 0.23921, 0.56488, 1.4340", \
+                        "0.049525, 0.056613, 0.074550, 0.12091, 0.24316, 0.56874, 1.4379", \
+                        "0.057724, 0.064747, 0.082625, 0.12904, 0.25145, 0.57717, 1.4464", \
+                        "0.067887, 0.075039, 0.092965, 0.13942, 0.26201, 0.58772, 1.4569", \
+                        "0.075077, 0.082783, 0.10101, 0.14732, 0.27001, 0.59596, 1.4653", \
+                        "0.067473, 0.076891, 0.097055, 0.14378, 0.26624, 0.59235, 1.4618", \
+                        "0.013631, 0.025601, 0.051166, 0.10223, 0.22593, 0.55257, 1.4221");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079823, 0.086557, 0.10103, 0.13090, 0.19682, 0.36208, 0.80094", \
-                        "0.082777, 0.089498, 0.10395, 0.13382, 0.19974, 0.36501, 0.80391", \
-                        "0.092187, 0.098886, 0.11329, 0.14315, 0.20911, 0.37434, 0.81332", \
-                        "0.11649, 0.12317, 0.13757, 0.16747, 0.23350, 0.39877, 0.83783", \
-                        "0.15957, 0.16698, 0.18259, 0.21406, 0.28171, 0.44714, 0.88610", \
-                        "0.23011, 0.23876, 0.25680, 0.29102, 0.36048, 0.52805, 0.96732", \
-                        "0.36175, 0.37191, 0.39333, 0.43395, 0.50869, 0.67687, 1.1177");
+                    values ("0.079211, 0.085681, 0.099779, 0.12947, 0.19576, 0.36237, 0.80504", \
+                        "0.082285, 0.088727, 0.10283, 0.13252, 0.19883, 0.36545, 0.80811", \
+                        "0.091762, 0.098176, 0.11225, 0.14195, 0.20828, 0.37490, 0.81761", \
+                        "0.11597, 0.12239, 0.13650, 0.16626, 0.23265, 0.39927, 0.84196", \
+                        "0.15833, 0.16545, 0.18062, 0.21189, 0.27998, 0.44667, 0.88935", \
+                        "0.22861, 0.23685, 0.25430, 0.28800, 0.35756, 0.52643, 0.96938", \
+                        "0.36077, 0.37059, 0.39147, 0.43127, 0.50570, 0.67498, 1.1194");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018948, 0.026928, 0.049076, 0.10948, 0.27122, 0.70317, 1.8561", \
-                        "0.018943, 0.026947, 0.049069, 0.10939, 0.27124, 0.70311, 1.8564", \
-                        "0.019257, 0.027127, 0.049115, 0.10947, 0.27127, 0.70312, 1.8563", \
-                        "0.021385, 0.028777, 0.050024, 0.10972, 0.27136, 0.70319, 1.8564", \
-                        "0.026118, 0.032757, 0.052097, 0.11029, 0.27162, 0.70322, 1.8565", \
-                        "0.034422, 0.041719, 0.059356, 0.11315, 0.27252, 0.70381, 1.8563", \
-                        "0.047124, 0.056646, 0.076784, 0.12530, 0.27713, 0.70611, 1.8565");
+                    values ("0.022433, 0.031285, 0.055636, 0.12155, 0.29838, 0.77048, 2.0308", \
+                        "0.022428, 0.031297, 0.055627, 0.12168, 0.29857, 0.77035, 2.0309", \
+                        "0.022696, 0.031482, 0.055684, 0.12174, 0.29846, 0.77052, 2.0308", \
+                        "0.024405, 0.032741, 0.056395, 0.12176, 0.29865, 0.77032, 2.0309", \
+                        "0.028441, 0.036007, 0.058043, 0.12240, 0.29880, 0.77059, 2.0310", \
+                        "0.036485, 0.043989, 0.063990, 0.12441, 0.29959, 0.77073, 2.0311", \
+                        "0.048868, 0.058507, 0.079352, 0.13438, 0.30332, 0.77270, 2.0316");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020817, 0.026003, 0.038158, 0.067305, 0.14435, 0.35964, 0.94513", \
-                        "0.020808, 0.026009, 0.038149, 0.067291, 0.14435, 0.35959, 0.94505", \
-                        "0.020817, 0.026031, 0.038195, 0.067317, 0.14433, 0.35964, 0.94495", \
-                        "0.021365, 0.026524, 0.038592, 0.067564, 0.14445, 0.35957, 0.94492", \
-                        "0.026292, 0.031372, 0.043094, 0.071604, 0.14689, 0.36000, 0.94512", \
-                        "0.033544, 0.039268, 0.051402, 0.078219, 0.15114, 0.36332, 0.94577", \
-                        "0.045105, 0.051607, 0.065517, 0.093033, 0.16059, 0.36573, 0.94874");
+                    values ("0.022081, 0.027227, 0.039514, 0.069380, 0.14822, 0.36800, 0.96615", \
+                        "0.022078, 0.027240, 0.039529, 0.069354, 0.14821, 0.36795, 0.96618", \
+                        "0.022096, 0.027241, 0.039531, 0.069342, 0.14819, 0.36801, 0.96608", \
+                        "0.022671, 0.027779, 0.039935, 0.069577, 0.14829, 0.36806, 0.96621", \
+                        "0.027250, 0.032209, 0.044049, 0.073380, 0.15084, 0.36851, 0.96606", \
+                        "0.034178, 0.039705, 0.051656, 0.079137, 0.15458, 0.37183, 0.96697", \
+                        "0.045374, 0.051770, 0.065512, 0.093245, 0.16325, 0.37415, 0.97013");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isohi_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0078257, 0.0095613, 0.014044, 0.025560, 0.055891, 0.13668, 0.35228", \
-                        "0.0077133, 0.0094331, 0.013895, 0.025439, 0.055785, 0.13657, 0.35218", \
-                        "0.0074987, 0.0091857, 0.013600, 0.025169, 0.055569, 0.13641, 0.35200", \
-                        "0.0074327, 0.0090706, 0.013438, 0.024974, 0.055413, 0.13629, 0.35192", \
-                        "0.0081248, 0.0097037, 0.013997, 0.025465, 0.055912, 0.13682, 0.35250", \
-                        "0.010870, 0.012405, 0.016603, 0.027954, 0.058327, 0.13925, 0.35499", \
-                        "0.018625, 0.020060, 0.024105, 0.035251, 0.065439, 0.14627, 0.36204");
+                    values ("0.0071588, 0.0088625, 0.013279, 0.024749, 0.055035, 0.13582, 0.35142", \
+                        "0.0070574, 0.0087522, 0.013163, 0.024646, 0.054944, 0.13573, 0.35133", \
+                        "0.0068559, 0.0085248, 0.012917, 0.024422, 0.054760, 0.13557, 0.35118", \
+                        "0.0068055, 0.0084385, 0.012788, 0.024286, 0.054663, 0.13550, 0.35113", \
+                        "0.0074602, 0.0090510, 0.013331, 0.024777, 0.055161, 0.13605, 0.35169", \
+                        "0.010089, 0.011591, 0.015729, 0.027003, 0.057309, 0.13819, 0.35388", \
+                        "0.017599, 0.019008, 0.022935, 0.033770, 0.063534, 0.14419, 0.35986");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013404, 0.011881, 0.0078180, -0.0032750, -0.033353, -0.11402, -0.32958", \
-                        "0.013180, 0.011678, 0.0076014, -0.0034859, -0.033545, -0.11428, -0.32979", \
-                        "0.013076, 0.011551, 0.0074679, -0.0036327, -0.033712, -0.11432, -0.32991", \
-                        "0.013254, 0.011700, 0.0075718, -0.0035418, -0.033576, -0.11421, -0.32977", \
-                        "0.014243, 0.012622, 0.0084128, -0.0027566, -0.032788, -0.11337, -0.32890", \
-                        "0.017067, 0.015349, 0.011012, -0.00027941, -0.030360, -0.11094, -0.32641", \
-                        "0.024453, 0.022580, 0.018018, 0.0065226, -0.023688, -0.10431, -0.31979");
+                    values ("0.013261, 0.011718, 0.0075768, -0.0036383, -0.033808, -0.11452, -0.33010", \
+                        "0.013086, 0.011544, 0.0074038, -0.0038080, -0.033976, -0.11468, -0.33027", \
+                        "0.012990, 0.011442, 0.0072940, -0.0039132, -0.034072, -0.11477, -0.33036", \
+                        "0.013185, 0.011613, 0.0074392, -0.0037714, -0.033915, -0.11460, -0.33018", \
+                        "0.014153, 0.012536, 0.0083025, -0.0029550, -0.033100, -0.11379, -0.32937", \
+                        "0.016898, 0.015204, 0.010871, -0.00047544, -0.030701, -0.11144, -0.32701", \
+                        "0.024090, 0.022279, 0.017773, 0.0062484, -0.024114, -0.10498, -0.32068");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isohi_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043924, 0.050689, 0.067572, 0.11081, 0.22448, 0.52716, 1.3348", \
-                        "0.047820, 0.054541, 0.071394, 0.11466, 0.22838, 0.53107, 1.3388", \
-                        "0.056278, 0.062908, 0.079653, 0.12296, 0.23691, 0.53962, 1.3474", \
-                        "0.067230, 0.074074, 0.090875, 0.13418, 0.24822, 0.55109, 1.3589", \
-                        "0.075372, 0.083012, 0.10031, 0.14344, 0.25762, 0.56064, 1.3685", \
-                        "0.069201, 0.078787, 0.098696, 0.14256, 0.25648, 0.55964, 1.3676", \
-                        "0.018613, 0.030746, 0.056446, 0.10622, 0.22164, 0.52570, 1.3338");
+                    values ("0.045646, 0.052752, 0.070725, 0.11700, 0.23921, 0.56488, 1.4340", \
+                        "0.049525, 0.056613, 0.074550, 0.12091, 0.24316, 0.56874, 1.4379", \
+                        "0.057724, 0.064747, 0.082625, 0.12904, 0.25145, 0.57717, 1.4464", \
+                        "0.067887, 0.075039, 0.092965, 0.13942, 0.26201, 0.58772, 1.4569", \
+                        "0.075077, 0.082783, 0.10101, 0.14732, 0.27001, 0.59596, 1.4653", \
+                        "0.067473, 0.076891, 0.097055, 0.14378, 0.26624, 0.59235, 1.4618", \
+                        "0.013631, 0.025601, 0.051166, 0.10223, 0.22593, 0.55257, 1.4221");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079823, 0.086557, 0.10103, 0.13090, 0.19682, 0.36208, 0.80094", \
-                        "0.082777, 0.089498, 0.10395, 0.13382, 0.19974, 0.36501, 0.80391", \
-                        "0.092187, 0.098886, 0.11329, 0.14315, 0.20911, 0.37434, 0.81332", \
-                        "0.11649, 0.12317, 0.13757, 0.16747, 0.23350, 0.39877, 0.83783", \
-                        "0.15957, 0.16698, 0.18259, 0.21406, 0.28171, 0.44714, 0.88610", \
-                        "0.23011, 0.23876, 0.25680, 0.29102, 0.36048, 0.52805, 0.96732", \
-                        "0.36175, 0.37191, 0.39333, 0.43395, 0.50869, 0.67687, 1.1177");
+                    values ("0.079211, 0.085681, 0.099779, 0.12947, 0.19576, 0.36237, 0.80504", \
+                        "0.082285, 0.088727, 0.10283, 0.13252, 0.19883, 0.36545, 0.80811", \
+                        "0.091762, 0.098176, 0.11225, 0.14195, 0.20828, 0.37490, 0.81761", \
+                        "0.11597, 0.12239, 0.13650, 0.16626, 0.23265, 0.39927, 0.84196", \
+                        "0.15833, 0.16545, 0.18062, 0.21189, 0.27998, 0.44667, 0.88935", \
+                        "0.22861, 0.23685, 0.25430, 0.28800, 0.35756, 0.52643, 0.96938", \
+                        "0.36077, 0.37059, 0.39147, 0.43127, 0.50570, 0.67498, 1.1194");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018948, 0.026928, 0.049076, 0.10948, 0.27122, 0.70317, 1.8561", \
-                        "0.018943, 0.026947, 0.049069, 0.10939, 0.27124, 0.70311, 1.8564", \
-                        "0.019257, 0.027127, 0.049115, 0.10947, 0.27127, 0.70312, 1.8563", \
-                        "0.021385, 0.028777, 0.050024, 0.10972, 0.27136, 0.70319, 1.8564", \
-                        "0.026118, 0.032757, 0.052097, 0.11029, 0.27162, 0.70322, 1.8565", \
-                        "0.034422, 0.041719, 0.059356, 0.11315, 0.27252, 0.70381, 1.8563", \
-                        "0.047124, 0.056646, 0.076784, 0.12530, 0.27713, 0.70611, 1.8565");
+                    values ("0.022433, 0.031285, 0.055636, 0.12155, 0.29838, 0.77048, 2.0308", \
+                        "0.022428, 0.031297, 0.055627, 0.12168, 0.29857, 0.77035, 2.0309", \
+                        "0.022696, 0.031482, 0.055684, 0.12174, 0.29846, 0.77052, 2.0308", \
+                        "0.024405, 0.032741, 0.056395, 0.12176, 0.29865, 0.77032, 2.0309", \
+                        "0.028441, 0.036007, 0.058043, 0.12240, 0.29880, 0.77059, 2.0310", \
+                        "0.036485, 0.043989, 0.063990, 0.12441, 0.29959, 0.77073, 2.0311", \
+                        "0.048868, 0.058507, 0.079352, 0.13438, 0.30332, 0.77270, 2.0316");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020817, 0.026003, 0.038158, 0.067305, 0.14435, 0.35964, 0.94513", \
-                        "0.020808, 0.026009, 0.038149, 0.067291, 0.14435, 0.35959, 0.94505", \
-                        "0.020817, 0.026031, 0.038195, 0.067317, 0.14433, 0.35964, 0.94495", \
-                        "0.021365, 0.026524, 0.038592, 0.067564, 0.14445, 0.35957, 0.94492", \
-                        "0.026292, 0.031372, 0.043094, 0.071604, 0.14689, 0.36000, 0.94512", \
-                        "0.033544, 0.039268, 0.051402, 0.078219, 0.15114, 0.36332, 0.94577", \
-                        "0.045105, 0.051607, 0.065517, 0.093033, 0.16059, 0.36573, 0.94874");
+                    values ("0.022081, 0.027227, 0.039514, 0.069380, 0.14822, 0.36800, 0.96615", \
+                        "0.022078, 0.027240, 0.039529, 0.069354, 0.14821, 0.36795, 0.96618", \
+                        "0.022096, 0.027241, 0.039531, 0.069342, 0.14819, 0.36801, 0.96608", \
+                        "0.022671, 0.027779, 0.039935, 0.069577, 0.14829, 0.36806, 0.96621", \
+                        "0.027250, 0.032209, 0.044049, 0.073380, 0.15084, 0.36851, 0.96606", \
+                        "0.034178, 0.039705, 0.051656, 0.079137, 0.15458, 0.37183, 0.96697", \
+                        "0.045374, 0.051770, 0.065512, 0.093245, 0.16325, 0.37415, 0.97013");
                 }
             }
         }

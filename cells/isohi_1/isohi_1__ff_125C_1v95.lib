@@ -92,9 +92,9 @@ library ("gatelabs__isohi_1__ff_125C_1v95") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0021521;
-            rise_capacitance : 0.0021487;
-            fall_capacitance : 0.0021555;
+            capacitance : 0.0021961;
+            rise_capacitance : 0.0021945;
+            fall_capacitance : 0.0021978;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isohi_1__ff_125C_1v95") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0020207;
-            rise_capacitance : 0.0020208;
-            fall_capacitance : 0.0020206;
+            capacitance : 0.0021678;
+            rise_capacitance : 0.0021680;
+            fall_capacitance : 0.0021676;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isohi_1__ff_125C_1v95") {
         pin ("X") {
             direction : "output";
             function : "(SLEEP|A)";
-            max_capacitance : 0.14588;
+            max_capacitance : 0.13119;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isohi_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054268, 0.061341, 0.078730, 0.12282, 0.23848, 0.54585, 1.3657", \
-                        "0.057670, 0.064728, 0.082089, 0.12620, 0.24186, 0.54927, 1.3691", \
-                        "0.066159, 0.073133, 0.090358, 0.13440, 0.25016, 0.55761, 1.3775", \
-                        "0.080395, 0.087523, 0.10475, 0.14862, 0.26435, 0.57186, 1.3918", \
-                        "0.094790, 0.10264, 0.12040, 0.16412, 0.27983, 0.58733, 1.4073", \
-                        "0.10156, 0.11091, 0.13106, 0.17574, 0.29127, 0.59886, 1.4188", \
-                        "0.081832, 0.092928, 0.11743, 0.16738, 0.28508, 0.59471, 1.4149");
+                    values ("0.055290, 0.062676, 0.081053, 0.12797, 0.25134, 0.57929, 1.4544", \
+                        "0.058723, 0.066100, 0.084455, 0.13137, 0.25475, 0.58276, 1.4578", \
+                        "0.067180, 0.074465, 0.092698, 0.13959, 0.26304, 0.59107, 1.4662", \
+                        "0.080872, 0.088233, 0.10642, 0.15313, 0.27660, 0.60465, 1.4798", \
+                        "0.094521, 0.10240, 0.12093, 0.16747, 0.29079, 0.61893, 1.4942", \
+                        "0.099679, 0.10896, 0.12935, 0.17653, 0.29975, 0.62785, 1.5030", \
+                        "0.075519, 0.086565, 0.11114, 0.16237, 0.28746, 0.61721, 1.4923");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.094250, 0.10124, 0.11668, 0.14937, 0.22281, 0.40919, 0.90518", \
-                        "0.096937, 0.10391, 0.11934, 0.15202, 0.22548, 0.41182, 0.90792", \
-                        "0.10320, 0.11013, 0.12553, 0.15821, 0.23169, 0.41805, 0.91417", \
-                        "0.11740, 0.12433, 0.13974, 0.17248, 0.24604, 0.43244, 0.92859", \
-                        "0.14329, 0.15092, 0.16759, 0.20229, 0.27752, 0.46406, 0.96013", \
-                        "0.19641, 0.20496, 0.22343, 0.26105, 0.33926, 0.52748, 1.0236", \
-                        "0.29647, 0.30665, 0.32853, 0.37232, 0.45925, 0.65233, 1.1496");
+                    values ("0.093393, 0.10014, 0.11515, 0.14744, 0.22104, 0.40854, 0.90835", \
+                        "0.096490, 0.10319, 0.11821, 0.15051, 0.22413, 0.41167, 0.91142", \
+                        "0.10299, 0.10970, 0.12471, 0.15705, 0.23070, 0.41824, 0.91804", \
+                        "0.11686, 0.12365, 0.13880, 0.17133, 0.24512, 0.43275, 0.93254", \
+                        "0.14284, 0.15026, 0.16668, 0.20114, 0.27657, 0.46419, 0.96398", \
+                        "0.19665, 0.20495, 0.22315, 0.26056, 0.33884, 0.52793, 1.0275", \
+                        "0.29873, 0.30856, 0.33021, 0.37388, 0.46089, 0.65476, 1.1550");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021261, 0.029044, 0.050580, 0.11038, 0.27200, 0.70358, 1.8564", \
-                        "0.021291, 0.029042, 0.050541, 0.11031, 0.27202, 0.70371, 1.8565", \
-                        "0.021346, 0.029065, 0.050582, 0.11033, 0.27190, 0.70370, 1.8564", \
-                        "0.023431, 0.030772, 0.051578, 0.11059, 0.27187, 0.70339, 1.8563", \
-                        "0.028158, 0.035077, 0.054337, 0.11176, 0.27257, 0.70379, 1.8564", \
-                        "0.035958, 0.043589, 0.062260, 0.11585, 0.27428, 0.70468, 1.8566", \
-                        "0.048551, 0.057922, 0.078797, 0.12938, 0.28236, 0.70986, 1.8578");
+                    values ("0.024649, 0.033188, 0.056890, 0.12210, 0.29771, 0.76695, 2.0199", \
+                        "0.024628, 0.033220, 0.056888, 0.12191, 0.29766, 0.76700, 2.0200", \
+                        "0.024712, 0.033218, 0.056892, 0.12212, 0.29768, 0.76695, 2.0200", \
+                        "0.026433, 0.034631, 0.057612, 0.12226, 0.29786, 0.76700, 2.0198", \
+                        "0.030551, 0.038325, 0.059891, 0.12298, 0.29800, 0.76692, 2.0202", \
+                        "0.038200, 0.046224, 0.066717, 0.12650, 0.29967, 0.76744, 2.0201", \
+                        "0.050003, 0.059850, 0.081522, 0.13823, 0.30675, 0.77169, 2.0212");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022345, 0.028116, 0.041753, 0.075086, 0.16407, 0.41250, 1.0858", \
-                        "0.022356, 0.028088, 0.041777, 0.075088, 0.16401, 0.41238, 1.0855", \
-                        "0.022367, 0.028120, 0.041800, 0.075114, 0.16401, 0.41243, 1.0856", \
-                        "0.023419, 0.029033, 0.042474, 0.075528, 0.16418, 0.41259, 1.0856", \
-                        "0.027511, 0.033398, 0.047254, 0.080037, 0.16673, 0.41290, 1.0853", \
-                        "0.034308, 0.040515, 0.054786, 0.087518, 0.17214, 0.41520, 1.0857", \
-                        "0.047678, 0.054652, 0.070471, 0.10501, 0.18844, 0.42265, 1.0884");
+                    values ("0.023911, 0.029684, 0.043571, 0.077719, 0.16870, 0.42232, 1.1102", \
+                        "0.023912, 0.029685, 0.043578, 0.077695, 0.16873, 0.42216, 1.1100", \
+                        "0.023934, 0.029712, 0.043621, 0.077658, 0.16873, 0.42215, 1.1094", \
+                        "0.025059, 0.030708, 0.044359, 0.078127, 0.16878, 0.42243, 1.1095", \
+                        "0.029098, 0.034962, 0.048906, 0.082392, 0.17122, 0.42246, 1.1102", \
+                        "0.035898, 0.042058, 0.056360, 0.089839, 0.17663, 0.42528, 1.1106", \
+                        "0.049372, 0.056484, 0.072359, 0.10747, 0.19298, 0.43278, 1.1124");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isohi_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0097714, 0.011448, 0.015859, 0.027400, 0.057771, 0.13859, 0.35426", \
-                        "0.0096021, 0.011268, 0.015676, 0.027215, 0.057629, 0.13844, 0.35409", \
-                        "0.0095046, 0.011150, 0.015515, 0.027035, 0.057457, 0.13830, 0.35396", \
-                        "0.0099195, 0.011501, 0.015773, 0.027226, 0.057637, 0.13854, 0.35419", \
-                        "0.011958, 0.013471, 0.017618, 0.028923, 0.059251, 0.14014, 0.35583", \
-                        "0.018273, 0.019683, 0.023664, 0.034716, 0.064818, 0.14560, 0.36130", \
-                        "0.034525, 0.035776, 0.039505, 0.050165, 0.079775, 0.16016, 0.37574");
+                    values ("0.0091982, 0.010855, 0.015236, 0.026727, 0.057064, 0.13789, 0.35353", \
+                        "0.0090509, 0.010706, 0.015084, 0.026577, 0.056917, 0.13774, 0.35339", \
+                        "0.0089907, 0.010622, 0.014964, 0.026449, 0.056807, 0.13765, 0.35330", \
+                        "0.0094091, 0.010991, 0.015260, 0.026690, 0.057045, 0.13791, 0.35357", \
+                        "0.011341, 0.012848, 0.016994, 0.028290, 0.058582, 0.13945, 0.35512", \
+                        "0.017331, 0.018717, 0.022613, 0.033527, 0.063549, 0.14431, 0.35997", \
+                        "0.032954, 0.034212, 0.037811, 0.048083, 0.077020, 0.15707, 0.37254");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017285, 0.015680, 0.011516, 0.00036447, -0.029764, -0.11045, -0.32601", \
-                        "0.017072, 0.015467, 0.011298, 0.00014244, -0.029977, -0.11066, -0.32622", \
-                        "0.016843, 0.015231, 0.011041, -0.00012225, -0.030239, -0.11090, -0.32651", \
-                        "0.016944, 0.015286, 0.011041, -0.00016194, -0.030254, -0.11090, -0.32648", \
-                        "0.018688, 0.016945, 0.012564, 0.0012457, -0.028880, -0.10953, -0.32506", \
-                        "0.024569, 0.022709, 0.018125, 0.0065848, -0.023673, -0.10435, -0.31988", \
-                        "0.040015, 0.037990, 0.033045, 0.021045, -0.0095640, -0.090411, -0.30599");
+                    values ("0.016839, 0.015217, 0.010948, -0.00042854, -0.030741, -0.11153, -0.32715", \
+                        "0.016699, 0.015076, 0.010806, -0.00056411, -0.030872, -0.11166, -0.32727", \
+                        "0.016523, 0.014894, 0.010623, -0.00073555, -0.031027, -0.11181, -0.32741", \
+                        "0.016610, 0.014952, 0.010657, -0.00069390, -0.030964, -0.11173, -0.32734", \
+                        "0.018309, 0.016586, 0.012196, 0.00077118, -0.029536, -0.11034, -0.32596", \
+                        "0.024059, 0.022237, 0.017677, 0.0060704, -0.024386, -0.10530, -0.32100", \
+                        "0.039130, 0.037153, 0.032274, 0.020263, -0.010542, -0.091758, -0.30770");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isohi_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054268, 0.061341, 0.078730, 0.12282, 0.23848, 0.54585, 1.3657", \
-                        "0.057670, 0.064728, 0.082089, 0.12620, 0.24186, 0.54927, 1.3691", \
-                        "0.066159, 0.073133, 0.090358, 0.13440, 0.25016, 0.55761, 1.3775", \
-                        "0.080395, 0.087523, 0.10475, 0.14862, 0.26435, 0.57186, 1.3918", \
-                        "0.094790, 0.10264, 0.12040, 0.16412, 0.27983, 0.58733, 1.4073", \
-                        "0.10156, 0.11091, 0.13106, 0.17574, 0.29127, 0.59886, 1.4188", \
-                        "0.081832, 0.092928, 0.11743, 0.16738, 0.28508, 0.59471, 1.4149");
+                    values ("0.055290, 0.062676, 0.081053, 0.12797, 0.25134, 0.57929, 1.4544", \
+                        "0.058723, 0.066100, 0.084455, 0.13137, 0.25475, 0.58276, 1.4578", \
+                        "0.067180, 0.074465, 0.092698, 0.13959, 0.26304, 0.59107, 1.4662", \
+                        "0.080872, 0.088233, 0.10642, 0.15313, 0.27660, 0.60465, 1.4798", \
+                        "0.094521, 0.10240, 0.12093, 0.16747, 0.29079, 0.61893, 1.4942", \
+                        "0.099679, 0.10896, 0.12935, 0.17653, 0.29975, 0.62785, 1.5030", \
+                        "0.075519, 0.086565, 0.11114, 0.16237, 0.28746, 0.61721, 1.4923");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.094250, 0.10124, 0.11668, 0.14937, 0.22281, 0.40919, 0.90518", \
-                        "0.096937, 0.10391, 0.11934, 0.15202, 0.22548, 0.41182, 0.90792", \
-                        "0.10320, 0.11013, 0.12553, 0.15821, 0.23169, 0.41805, 0.91417", \
-                        "0.11740, 0.12433, 0.13974, 0.17248, 0.24604, 0.43244, 0.92859", \
-                        "0.14329, 0.15092, 0.16759, 0.20229, 0.27752, 0.46406, 0.96013", \
-                        "0.19641, 0.20496, 0.22343, 0.26105, 0.33926, 0.52748, 1.0236", \
-                        "0.29647, 0.30665, 0.32853, 0.37232, 0.45925, 0.65233, 1.1496");
+                    values ("0.093393, 0.10014, 0.11515, 0.14744, 0.22104, 0.40854, 0.90835", \
+                        "0.096490, 0.10319, 0.11821, 0.15051, 0.22413, 0.41167, 0.91142", \
+                        "0.10299, 0.10970, 0.12471, 0.15705, 0.23070, 0.41824, 0.91804", \
+                        "0.11686, 0.12365, 0.13880, 0.17133, 0.24512, 0.43275, 0.93254", \
+                        "0.14284, 0.15026, 0.16668, 0.20114, 0.27657, 0.46419, 0.96398", \
+                        "0.19665, 0.20495, 0.22315, 0.26056, 0.33884, 0.52793, 1.0275", \
+                        "0.29873, 0.30856, 0.33021, 0.37388, 0.46089, 0.65476, 1.1550");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021261, 0.029044, 0.050580, 0.11038, 0.27200, 0.70358, 1.8564", \
-                        "0.021291, 0.029042, 0.050541, 0.11031, 0.27202, 0.70371, 1.8565", \
-                        "0.021346, 0.029065, 0.050582, 0.11033, 0.27190, 0.70370, 1.8564", \
-                        "0.023431, 0.030772, 0.051578, 0.11059, 0.27187, 0.70339, 1.8563", \
-                        "0.028158, 0.035077, 0.054337, 0.11176, 0.27257, 0.70379, 1.8564", \
-                        "0.035958, 0.043589, 0.062260, 0.11585, 0.27428, 0.70468, 1.8566", \
-                        "0.048551, 0.057922, 0.078797, 0.12938, 0.28236, 0.70986, 1.8578");
+                    values ("0.024649, 0.033188, 0.056890, 0.12210, 0.29771, 0.76695, 2.0199", \
+                        "0.024628, 0.033220, 0.056888, 0.12191, 0.29766, 0.76700, 2.0200", \
+                        "0.024712, 0.033218, 0.056892, 0.12212, 0.29768, 0.76695, 2.0200", \
+                        "0.026433, 0.034631, 0.057612, 0.12226, 0.29786, 0.76700, 2.0198", \
+                        "0.030551, 0.038325, 0.059891, 0.12298, 0.29800, 0.76692, 2.0202", \
+                        "0.038200, 0.046224, 0.066717, 0.12650, 0.29967, 0.76744, 2.0201", \
+                        "0.050003, 0.059850, 0.081522, 0.13823, 0.30675, 0.77169, 2.0212");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022345, 0.028116, 0.041753, 0.075086, 0.16407, 0.41250, 1.0858", \
-                        "0.022356, 0.028088, 0.041777, 0.075088, 0.16401, 0.41238, 1.0855", \
-                        "0.022367, 0.028120, 0.041800, 0.075114, 0.16401, 0.41243, 1.0856", \
-                        "0.023419, 0.029033, 0.042474, 0.075528, 0.16418, 0.41259, 1.0856", \
-                        "0.027511, 0.033398, 0.047254, 0.080037, 0.16673, 0.41290, 1.0853", \
-                        "0.034308, 0.040515, 0.054786, 0.087518, 0.17214, 0.41520, 1.0857", \
-                        "0.047678, 0.054652, 0.070471, 0.10501, 0.18844, 0.42265, 1.0884");
+                    values ("0.023911, 0.029684, 0.043571, 0.077719, 0.16870, 0.42232, 1.1102", \
+                        "0.023912, 0.029685, 0.043578, 0.077695, 0.16873, 0.42216, 1.1100", \
+                        "0.023934, 0.029712, 0.043621, 0.077658, 0.16873, 0.42215, 1.1094", \
+                        "0.025059, 0.030708, 0.044359, 0.078127, 0.16878, 0.42243, 1.1095", \
+                        "0.029098, 0.034962, 0.048906, 0.082392, 0.17122, 0.42246, 1.1102", \
+                        "0.035898, 0.042058, 0.056360, 0.089839, 0.17663, 0.42528, 1.1106", \
+                        "0.049372, 0.056484, 0.072359, 0.10747, 0.19298, 0.43278, 1.1124");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isohi_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047049, 0.054060, 0.071315, 0.11522, 0.23069, 0.53779, 1.3576", \
-                        "0.050625, 0.057615, 0.074840, 0.11878, 0.23428, 0.54142, 1.3611", \
-                        "0.058625, 0.065488, 0.082559, 0.12648, 0.24214, 0.54933, 1.3691", \
-                        "0.069181, 0.076309, 0.093520, 0.13739, 0.25304, 0.56032, 1.3802", \
-                        "0.077610, 0.085635, 0.10363, 0.14746, 0.26308, 0.57042, 1.3902", \
-                        "0.073331, 0.083000, 0.10394, 0.14946, 0.26553, 0.57306, 1.3929", \
-                        "0.030731, 0.042165, 0.067780, 0.12023, 0.23964, 0.55122, 1.3714");
+                    values ("0.048508, 0.055813, 0.074000, 0.12066, 0.24375, 0.57147, 1.4465", \
+                        "0.052119, 0.059384, 0.077557, 0.12425, 0.24740, 0.57518, 1.4501", \
+                        "0.059882, 0.067044, 0.085111, 0.13182, 0.25505, 0.58295, 1.4579", \
+                        "0.069724, 0.077068, 0.095205, 0.14193, 0.26517, 0.59314, 1.4682", \
+                        "0.077155, 0.085157, 0.10383, 0.15046, 0.27376, 0.60174, 1.4768", \
+                        "0.070871, 0.080452, 0.10156, 0.14947, 0.27324, 0.60126, 1.4762", \
+                        "0.023501, 0.034883, 0.060670, 0.11415, 0.24107, 0.57281, 1.4478");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079936, 0.086904, 0.10233, 0.13501, 0.20846, 0.39487, 0.89080", \
-                        "0.082123, 0.089065, 0.10448, 0.13714, 0.21061, 0.39699, 0.89305", \
-                        "0.089988, 0.096901, 0.11226, 0.14492, 0.21841, 0.40482, 0.90091", \
-                        "0.11081, 0.11775, 0.13310, 0.16581, 0.23937, 0.42582, 0.92183", \
-                        "0.14602, 0.15347, 0.16967, 0.20390, 0.27927, 0.46579, 0.96182", \
-                        "0.20820, 0.21657, 0.23443, 0.27058, 0.34742, 0.53605, 1.0323", \
-                        "0.32559, 0.33556, 0.35676, 0.39872, 0.48200, 0.67293, 1.1709");
+                    values ("0.079341, 0.086096, 0.10121, 0.13371, 0.20753, 0.39516, 0.89511", \
+                        "0.081610, 0.088355, 0.10346, 0.13596, 0.20980, 0.39751, 0.89729", \
+                        "0.089570, 0.096275, 0.11137, 0.14387, 0.21772, 0.40544, 0.90535", \
+                        "0.11022, 0.11697, 0.13211, 0.16470, 0.23860, 0.42631, 0.92604", \
+                        "0.14500, 0.15218, 0.16807, 0.20211, 0.27782, 0.46560, 0.96530", \
+                        "0.20752, 0.21556, 0.23296, 0.26874, 0.34565, 0.53543, 1.0353", \
+                        "0.32635, 0.33604, 0.35677, 0.39819, 0.48142, 0.67337, 1.1746");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020247, 0.028120, 0.049846, 0.10998, 0.27180, 0.70351, 1.8564", \
-                        "0.020297, 0.028136, 0.049856, 0.10999, 0.27178, 0.70357, 1.8564", \
-                        "0.020640, 0.028389, 0.050014, 0.10994, 0.27176, 0.70325, 1.8564", \
-                        "0.023200, 0.030467, 0.051240, 0.11035, 0.27175, 0.70354, 1.8563", \
-                        "0.028315, 0.035371, 0.054593, 0.11168, 0.27225, 0.70344, 1.8563", \
-                        "0.036773, 0.044948, 0.063931, 0.11719, 0.27468, 0.70427, 1.8563", \
-                        "0.050724, 0.060262, 0.082576, 0.13393, 0.28523, 0.71184, 1.8577");
+                    values ("0.023556, 0.032207, 0.056157, 0.12163, 0.29737, 0.76664, 2.0201", \
+                        "0.023552, 0.032232, 0.056163, 0.12169, 0.29759, 0.76681, 2.0201", \
+                        "0.023903, 0.032447, 0.056171, 0.12164, 0.29746, 0.76681, 2.0197", \
+                        "0.026008, 0.034218, 0.057278, 0.12198, 0.29751, 0.76655, 2.0201", \
+                        "0.030767, 0.038480, 0.059980, 0.12304, 0.29774, 0.76691, 2.0198", \
+                        "0.039022, 0.047508, 0.068227, 0.12770, 0.30012, 0.76758, 2.0198", \
+                        "0.052149, 0.062209, 0.085354, 0.14234, 0.31016, 0.77388, 2.0208");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022360, 0.028108, 0.041780, 0.075081, 0.16405, 0.41248, 1.0859", \
-                        "0.022355, 0.028106, 0.041796, 0.075101, 0.16401, 0.41230, 1.0857", \
-                        "0.022375, 0.028136, 0.041838, 0.075133, 0.16401, 0.41234, 1.0857", \
-                        "0.023537, 0.029165, 0.042615, 0.075559, 0.16423, 0.41254, 1.0859", \
-                        "0.027891, 0.033397, 0.046832, 0.079843, 0.16692, 0.41291, 1.0852", \
-                        "0.035214, 0.040936, 0.054083, 0.085589, 0.17093, 0.41594, 1.0862", \
-                        "0.049322, 0.055859, 0.070263, 0.10203, 0.18371, 0.42113, 1.0891");
+                    values ("0.023869, 0.029645, 0.043506, 0.077592, 0.16865, 0.42210, 1.1095", \
+                        "0.023869, 0.029643, 0.043491, 0.077577, 0.16864, 0.42235, 1.1096", \
+                        "0.023869, 0.029642, 0.043512, 0.077608, 0.16864, 0.42225, 1.1094", \
+                        "0.025107, 0.030732, 0.044341, 0.078028, 0.16883, 0.42261, 1.1095", \
+                        "0.029018, 0.034556, 0.048149, 0.082074, 0.17167, 0.42302, 1.1102", \
+                        "0.036059, 0.041736, 0.054926, 0.087341, 0.17518, 0.42597, 1.1107", \
+                        "0.050241, 0.056665, 0.070913, 0.10345, 0.18780, 0.43098, 1.1135");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isohi_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0081061, 0.0098364, 0.014294, 0.025790, 0.056141, 0.13694, 0.35256", \
-                        "0.0080106, 0.0097178, 0.014164, 0.025703, 0.056050, 0.13685, 0.35247", \
-                        "0.0079478, 0.0096035, 0.014000, 0.025548, 0.055937, 0.13673, 0.35239", \
-                        "0.0083909, 0.0099865, 0.014292, 0.025780, 0.056193, 0.13705, 0.35270", \
-                        "0.010512, 0.012041, 0.016223, 0.027575, 0.057931, 0.13881, 0.35448", \
-                        "0.016894, 0.018312, 0.022317, 0.033421, 0.063580, 0.14438, 0.36008", \
-                        "0.033134, 0.034351, 0.038067, 0.048762, 0.078445, 0.15889, 0.37449");
+                    values ("0.0074181, 0.0091119, 0.013523, 0.024999, 0.055295, 0.13608, 0.35170", \
+                        "0.0073405, 0.0090255, 0.013433, 0.024918, 0.055225, 0.13602, 0.35163", \
+                        "0.0072935, 0.0089419, 0.013315, 0.024811, 0.055147, 0.13596, 0.35158", \
+                        "0.0077164, 0.0093135, 0.013615, 0.025075, 0.055431, 0.13627, 0.35190", \
+                        "0.0097071, 0.011225, 0.015392, 0.026725, 0.057039, 0.13789, 0.35354", \
+                        "0.015823, 0.017219, 0.021127, 0.032037, 0.062053, 0.14280, 0.35846", \
+                        "0.031480, 0.032718, 0.036350, 0.046696, 0.075628, 0.15556, 0.37102");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014247, 0.012639, 0.0084686, -0.0027008, -0.032817, -0.11349, -0.32905", \
-                        "0.014070, 0.012452, 0.0082811, -0.0028900, -0.032999, -0.11367, -0.32923", \
-                        "0.014066, 0.012445, 0.0082498, -0.0029205, -0.033035, -0.11368, -0.32923", \
-                        "0.014769, 0.013098, 0.0088371, -0.0023800, -0.032467, -0.11311, -0.32866", \
-                        "0.017149, 0.015386, 0.010983, -0.00035953, -0.030496, -0.11111, -0.32663", \
-                        "0.023330, 0.021449, 0.016830, 0.0052601, -0.025021, -0.10569, -0.32115", \
-                        "0.038956, 0.036894, 0.031902, 0.019862, -0.010785, -0.091655, -0.30724");
+                    values ("0.014028, 0.012417, 0.0081856, -0.0031007, -0.033312, -0.11404, -0.32962", \
+                        "0.013877, 0.012263, 0.0080318, -0.0032514, -0.033460, -0.11418, -0.32976", \
+                        "0.013894, 0.012275, 0.0080357, -0.0032453, -0.033445, -0.11416, -0.32974", \
+                        "0.014603, 0.012947, 0.0086542, -0.0026605, -0.032871, -0.11359, -0.32917", \
+                        "0.016913, 0.015182, 0.010781, -0.00063910, -0.030922, -0.11166, -0.32727", \
+                        "0.022927, 0.021095, 0.016520, 0.0049041, -0.025550, -0.10645, -0.32208", \
+                        "0.038155, 0.036150, 0.031246, 0.019220, -0.011593, -0.092827, -0.30879");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isohi_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047049, 0.054060, 0.071315, 0.11522, 0.23069, 0.53779, 1.3576", \
-                        "0.050625, 0.057615, 0.074840, 0.11878, 0.23428, 0.54142, 1.3611", \
-                        "0.058625, 0.065488, 0.082559, 0.12648, 0.24214, 0.54933, 1.3691", \
-                        "0.069181, 0.076309, 0.093520, 0.13739, 0.25304, 0.56032, 1.3802", \
-                        "0.077610, 0.085635, 0.10363, 0.14746, 0.26308, 0.57042, 1.3902", \
-                        "0.073331, 0.083000, 0.10394, 0.14946, 0.26553, 0.57306, 1.3929", \
-                        "0.030731, 0.042165, 0.067780, 0.12023, 0.23964, 0.55122, 1.3714");
+                    values ("0.048508, 0.055813, 0.074000, 0.12066, 0.24375, 0.57147, 1.4465", \
+                        "0.052119, 0.059384, 0.077557, 0.12425, 0.24740, 0.57518, 1.4501", \
+                        "0.059882, 0.067044, 0.085111, 0.13182, 0.25505, 0.58295, 1.4579", \
+                        "0.069724, 0.077068, 0.095205, 0.14193, 0.26517, 0.59314, 1.4682", \
+                        "0.077155, 0.085157, 0.10383, 0.15046, 0.27376, 0.60174, 1.4768", \
+                        "0.070871, 0.080452, 0.10156, 0.14947, 0.27324, 0.60126, 1.4762", \
+                        "0.023501, 0.034883, 0.060670, 0.11415, 0.24107, 0.57281, 1.4478");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079936, 0.086904, 0.10233, 0.13501, 0.20846, 0.39487, 0.89080", \
-                        "0.082123, 0.089065, 0.10448, 0.13714, 0.21061, 0.39699, 0.89305", \
-                        "0.089988, 0.096901, 0.11226, 0.14492, 0.21841, 0.40482, 0.90091", \
-                        "0.11081, 0.11775, 0.13310, 0.16581, 0.23937, 0.42582, 0.92183", \
-                        "0.14602, 0.15347, 0.16967, 0.20390, 0.27927, 0.46579, 0.96182", \
-                        "0.20820, 0.21657, 0.23443, 0.27058, 0.34742, 0.53605, 1.0323", \
-                        "0.32559, 0.33556, 0.35676, 0.39872, 0.48200, 0.67293, 1.1709");
+                    values ("0.079341, 0.086096, 0.10121, 0.13371, 0.20753, 0.39516, 0.89511", \
+                        "0.081610, 0.088355, 0.10346, 0.13596, 0.20980, 0.39751, 0.89729", \
+                        "0.089570, 0.096275, 0.11137, 0.14387, 0.21772, 0.40544, 0.90535", \
+                        "0.11022, 0.11697, 0.13211, 0.16470, 0.23860, 0.42631, 0.92604", \
+                        "0.14500, 0.15218, 0.16807, 0.20211, 0.27782, 0.46560, 0.96530", \
+                        "0.20752, 0.21556, 0.23296, 0.26874, 0.34565, 0.53543, 1.0353", \
+                        "0.32635, 0.33604, 0.35677, 0.39819, 0.48142, 0.67337, 1.1746");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020247, 0.028120, 0.049846, 0.10998, 0.27180, 0.70351, 1.8564", \
-                        "0.020297, 0.028136, 0.049856, 0.10999, 0.27178, 0.70357, 1.8564", \
-                        "0.020640, 0.028389, 0.050014, 0.10994, 0.27176, 0.70325, 1.8564", \
-                        "0.023200, 0.030467, 0.051240, 0.11035, 0.27175, 0.70354, 1.8563", \
-                        "0.028315, 0.035371, 0.054593, 0.11168, 0.27225, 0.70344, 1.8563", \
-                        "0.036773, 0.044948, 0.063931, 0.11719, 0.27468, 0.70427, 1.8563", \
-                        "0.050724, 0.060262, 0.082576, 0.13393, 0.28523, 0.71184, 1.8577");
+                    values ("0.023556, 0.032207, 0.056157, 0.12163, 0.29737, 0.76664, 2.0201", \
+                        "0.023552, 0.032232, 0.056163, 0.12169, 0.29759, 0.76681, 2.0201", \
+                        "0.023903, 0.032447, 0.056171, 0.12164, 0.29746, 0.76681, 2.0197", \
+                        "0.026008, 0.034218, 0.057278, 0.12198, 0.29751, 0.76655, 2.0201", \
+                        "0.030767, 0.038480, 0.059980, 0.12304, 0.29774, 0.76691, 2.0198", \
+                        "0.039022, 0.047508, 0.068227, 0.12770, 0.30012, 0.76758, 2.0198", \
+                        "0.052149, 0.062209, 0.085354, 0.14234, 0.31016, 0.77388, 2.0208");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022360, 0.028108, 0.041780, 0.075081, 0.16405, 0.41248, 1.0859", \
-                        "0.022355, 0.028106, 0.041796, 0.075101, 0.16401, 0.41230, 1.0857", \
-                        "0.022375, 0.028136, 0.041838, 0.075133, 0.16401, 0.41234, 1.0857", \
-                        "0.023537, 0.029165, 0.042615, 0.075559, 0.16423, 0.41254, 1.0859", \
-                        "0.027891, 0.033397, 0.046832, 0.079843, 0.16692, 0.41291, 1.0852", \
-                        "0.035214, 0.040936, 0.054083, 0.085589, 0.17093, 0.41594, 1.0862", \
-                        "0.049322, 0.055859, 0.070263, 0.10203, 0.18371, 0.42113, 1.0891");
+                    values ("0.023869, 0.029645, 0.043506, 0.077592, 0.16865, 0.42210, 1.1095", \
+                        "0.023869, 0.029643, 0.043491, 0.077577, 0.16864, 0.42235, 1.1096", \
+                        "0.023869, 0.029642, 0.043512, 0.077608, 0.16864, 0.42225, 1.1094", \
+                        "0.025107, 0.030732, 0.044341, 0.078028, 0.16883, 0.42261, 1.1095", \
+                        "0.029018, 0.034556, 0.048149, 0.082074, 0.17167, 0.42302, 1.1102", \
+                        "0.036059, 0.041736, 0.054926, 0.087341, 0.17518, 0.42597, 1.1107", \
+                        "0.050241, 0.056665, 0.070913, 0.10345, 0.18780, 0.43098, 1.1135");
                 }
             }
         }

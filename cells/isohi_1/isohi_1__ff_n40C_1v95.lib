@@ -92,9 +92,9 @@ library ("gatelabs__isohi_1__ff_n40C_1v95") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0020307;
-            rise_capacitance : 0.0020276;
-            fall_capacitance : 0.0020337;
+            capacitance : 0.0020734;
+            rise_capacitance : 0.0020697;
+            fall_capacitance : 0.0020771;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isohi_1__ff_n40C_1v95") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0019076;
-            rise_capacitance : 0.0019076;
-            fall_capacitance : 0.0019077;
+            capacitance : 0.0020546;
+            rise_capacitance : 0.0020549;
+            fall_capacitance : 0.0020544;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isohi_1__ff_n40C_1v95") {
         pin ("X") {
             direction : "output";
             function : "(SLEEP|A)";
-            max_capacitance : 0.13948;
+            max_capacitance : 0.12500;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isohi_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047438, 0.054357, 0.071890, 0.11707, 0.23592, 0.55172, 1.3944", \
-                        "0.051461, 0.058370, 0.075876, 0.12105, 0.23992, 0.55570, 1.3984", \
-                        "0.061021, 0.067852, 0.085224, 0.13044, 0.24943, 0.56531, 1.4080", \
-                        "0.075807, 0.082698, 0.10007, 0.14526, 0.26430, 0.58038, 1.4233", \
-                        "0.090115, 0.097455, 0.11495, 0.16000, 0.27921, 0.59546, 1.4384", \
-                        "0.092435, 0.10131, 0.12016, 0.16507, 0.28401, 0.60052, 1.4436", \
-                        "0.053315, 0.064782, 0.088065, 0.13509, 0.25356, 0.56987, 1.4133");
+                    values ("0.049049, 0.056410, 0.075169, 0.12368, 0.25157, 0.59190, 1.5002", \
+                        "0.053097, 0.060449, 0.079162, 0.12767, 0.25559, 0.59595, 1.5042", \
+                        "0.062561, 0.069839, 0.088481, 0.13697, 0.26497, 0.60547, 1.5138", \
+                        "0.076668, 0.083979, 0.10260, 0.15116, 0.27932, 0.61986, 1.5282", \
+                        "0.090171, 0.097764, 0.11644, 0.16491, 0.29325, 0.63383, 1.5424", \
+                        "0.091623, 0.10038, 0.11997, 0.16832, 0.29639, 0.63732, 1.5459", \
+                        "0.050759, 0.061964, 0.085253, 0.13488, 0.26262, 0.60337, 1.5122");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.095613, 0.10205, 0.11570, 0.14363, 0.20451, 0.35525, 0.75476", \
-                        "0.099897, 0.10631, 0.11995, 0.14787, 0.20875, 0.35948, 0.75900", \
-                        "0.11062, 0.11704, 0.13065, 0.15856, 0.21944, 0.37020, 0.76974", \
-                        "0.13489, 0.14128, 0.15487, 0.18282, 0.24375, 0.39452, 0.79421", \
-                        "0.18119, 0.18818, 0.20275, 0.23201, 0.29392, 0.44487, 0.84443", \
-                        "0.26015, 0.26842, 0.28534, 0.31792, 0.38308, 0.53577, 0.93555", \
-                        "0.40364, 0.41357, 0.43420, 0.47312, 0.54518, 0.70041, 1.1008");
+                    values ("0.094373, 0.10046, 0.11364, 0.14123, 0.20236, 0.35436, 0.75755", \
+                        "0.099119, 0.10519, 0.11837, 0.14597, 0.20710, 0.35911, 0.76231", \
+                        "0.11021, 0.11629, 0.12946, 0.15708, 0.21821, 0.37023, 0.77342", \
+                        "0.13456, 0.14062, 0.15383, 0.18153, 0.24273, 0.39478, 0.79801", \
+                        "0.18062, 0.18729, 0.20147, 0.23053, 0.29274, 0.44494, 0.84807", \
+                        "0.25866, 0.26657, 0.28309, 0.31550, 0.38095, 0.53480, 0.93816", \
+                        "0.40140, 0.41098, 0.43112, 0.46980, 0.54208, 0.69851, 1.1025");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019207, 0.027720, 0.051025, 0.11439, 0.28384, 0.73622, 1.9445", \
-                        "0.019221, 0.027711, 0.051038, 0.11434, 0.28378, 0.73637, 1.9446", \
-                        "0.019261, 0.027744, 0.051031, 0.11440, 0.28387, 0.73637, 1.9447", \
-                        "0.020497, 0.028634, 0.051529, 0.11452, 0.28395, 0.73621, 1.9445", \
-                        "0.023950, 0.031136, 0.052557, 0.11480, 0.28405, 0.73647, 1.9444", \
-                        "0.030766, 0.037568, 0.056517, 0.11575, 0.28467, 0.73685, 1.9447", \
-                        "0.041687, 0.049741, 0.067812, 0.12062, 0.28538, 0.73720, 1.9450");
+                    values ("0.022939, 0.032277, 0.057822, 0.12702, 0.31182, 0.80513, 2.1231", \
+                        "0.022942, 0.032312, 0.057785, 0.12697, 0.31177, 0.80522, 2.1231", \
+                        "0.022956, 0.032272, 0.057784, 0.12691, 0.31160, 0.80521, 2.1234", \
+                        "0.023900, 0.032932, 0.058123, 0.12702, 0.31196, 0.80534, 2.1235", \
+                        "0.026581, 0.034874, 0.059010, 0.12722, 0.31192, 0.80529, 2.1236", \
+                        "0.032632, 0.040196, 0.061929, 0.12792, 0.31232, 0.80573, 2.1233", \
+                        "0.043233, 0.051507, 0.071349, 0.13161, 0.31309, 0.80635, 2.1238");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019986, 0.024693, 0.035728, 0.062313, 0.13148, 0.32429, 0.85067", \
-                        "0.019991, 0.024655, 0.035744, 0.062318, 0.13146, 0.32430, 0.85069", \
-                        "0.019975, 0.024706, 0.035757, 0.062339, 0.13146, 0.32426, 0.85064", \
-                        "0.020148, 0.024807, 0.035893, 0.062387, 0.13148, 0.32431, 0.85077", \
-                        "0.023050, 0.027908, 0.038961, 0.065090, 0.13283, 0.32451, 0.85066", \
-                        "0.029377, 0.034821, 0.046519, 0.072409, 0.13837, 0.32707, 0.85107", \
-                        "0.039032, 0.045437, 0.059188, 0.086872, 0.14992, 0.33124, 0.85301");
+                    values ("0.021002, 0.025670, 0.036925, 0.064123, 0.13483, 0.33153, 0.86872", \
+                        "0.020997, 0.025652, 0.036935, 0.064135, 0.13484, 0.33155, 0.86877", \
+                        "0.021012, 0.025655, 0.036936, 0.064143, 0.13484, 0.33156, 0.86881", \
+                        "0.021168, 0.025835, 0.037034, 0.064162, 0.13484, 0.33157, 0.86885", \
+                        "0.024022, 0.028802, 0.039952, 0.066737, 0.13619, 0.33178, 0.86880", \
+                        "0.030334, 0.035655, 0.047388, 0.073873, 0.14152, 0.33424, 0.86926", \
+                        "0.039746, 0.046065, 0.059804, 0.087886, 0.15279, 0.33820, 0.87095");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isohi_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0089193, 0.010630, 0.015080, 0.026624, 0.056974, 0.13782, 0.35345", \
-                        "0.0087839, 0.010480, 0.014919, 0.026464, 0.056836, 0.13767, 0.35330", \
-                        "0.0085532, 0.010234, 0.014651, 0.026192, 0.056597, 0.13746, 0.35311", \
-                        "0.0083238, 0.0099827, 0.014350, 0.025884, 0.056345, 0.13724, 0.35292", \
-                        "0.0083193, 0.0099452, 0.014282, 0.025774, 0.056228, 0.13718, 0.35289", \
-                        "0.0090710, 0.010665, 0.014947, 0.026388, 0.056825, 0.13779, 0.35355", \
-                        "0.011801, 0.013356, 0.017570, 0.028923, 0.059290, 0.14025, 0.35604");
+                    values ("0.0083654, 0.010049, 0.014450, 0.025934, 0.056259, 0.13706, 0.35269", \
+                        "0.0082424, 0.0099220, 0.014314, 0.025799, 0.056130, 0.13694, 0.35257", \
+                        "0.0080485, 0.0097108, 0.014084, 0.025578, 0.055940, 0.13677, 0.35241", \
+                        "0.0078598, 0.0095031, 0.013853, 0.025343, 0.055730, 0.13660, 0.35225", \
+                        "0.0078889, 0.0095101, 0.013828, 0.025291, 0.055690, 0.13659, 0.35228", \
+                        "0.0086251, 0.010215, 0.014494, 0.025911, 0.056305, 0.13722, 0.35294", \
+                        "0.011232, 0.012771, 0.016945, 0.028236, 0.058546, 0.13945, 0.35521");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015407, 0.013920, 0.0099009, -0.0011684, -0.031250, -0.11193, -0.32751", \
-                        "0.015205, 0.013720, 0.0096921, -0.0013810, -0.031462, -0.11214, -0.32771", \
-                        "0.015044, 0.013547, 0.0095126, -0.0015676, -0.031633, -0.11234, -0.32788", \
-                        "0.014892, 0.013393, 0.0093361, -0.0017376, -0.031791, -0.11244, -0.32800", \
-                        "0.014816, 0.013283, 0.0091864, -0.0018972, -0.031914, -0.11252, -0.32808", \
-                        "0.015169, 0.013591, 0.0094296, -0.0017017, -0.031697, -0.11227, -0.32777", \
-                        "0.017292, 0.015633, 0.011379, 0.00015855, -0.029868, -0.11040, -0.32587");
+                    values ("0.015074, 0.013547, 0.0093991, -0.0018720, -0.032112, -0.11287, -0.32847", \
+                        "0.014945, 0.013420, 0.0092728, -0.0019957, -0.032233, -0.11299, -0.32859", \
+                        "0.014831, 0.013304, 0.0091539, -0.0021075, -0.032338, -0.11309, -0.32869", \
+                        "0.014720, 0.013185, 0.0090381, -0.0021963, -0.032400, -0.11314, -0.32874", \
+                        "0.014661, 0.013108, 0.0089539, -0.0022512, -0.032414, -0.11313, -0.32872", \
+                        "0.015011, 0.013429, 0.0092353, -0.0019822, -0.032118, -0.11281, -0.32840", \
+                        "0.017094, 0.015460, 0.011201, -0.000077366, -0.030233, -0.11093, -0.32652");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isohi_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047438, 0.054357, 0.071890, 0.11707, 0.23592, 0.55172, 1.3944", \
-                        "0.051461, 0.058370, 0.075876, 0.12105, 0.23992, 0.55570, 1.3984", \
-                        "0.061021, 0.067852, 0.085224, 0.13044, 0.24943, 0.56531, 1.4080", \
-                        "0.075807, 0.082698, 0.10007, 0.14526, 0.26430, 0.58038, 1.4233", \
-                        "0.090115, 0.097455, 0.11495, 0.16000, 0.27921, 0.59546, 1.4384", \
-                        "0.092435, 0.10131, 0.12016, 0.16507, 0.28401, 0.60052, 1.4436", \
-                        "0.053315, 0.064782, 0.088065, 0.13509, 0.25356, 0.56987, 1.4133");
+                    values ("0.049049, 0.056410, 0.075169, 0.12368, 0.25157, 0.59190, 1.5002", \
+                        "0.053097, 0.060449, 0.079162, 0.12767, 0.25559, 0.59595, 1.5042", \
+                        "0.062561, 0.069839, 0.088481, 0.13697, 0.26497, 0.60547, 1.5138", \
+                        "0.076668, 0.083979, 0.10260, 0.15116, 0.27932, 0.61986, 1.5282", \
+                        "0.090171, 0.097764, 0.11644, 0.16491, 0.29325, 0.63383, 1.5424", \
+                        "0.091623, 0.10038, 0.11997, 0.16832, 0.29639, 0.63732, 1.5459", \
+                        "0.050759, 0.061964, 0.085253, 0.13488, 0.26262, 0.60337, 1.5122");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.095613, 0.10205, 0.11570, 0.14363, 0.20451, 0.35525, 0.75476", \
-                        "0.099897, 0.10631, 0.11995, 0.14787, 0.20875, 0.35948, 0.75900", \
-                        "0.11062, 0.11704, 0.13065, 0.15856, 0.21944, 0.37020, 0.76974", \
-                        "0.13489, 0.14128, 0.15487, 0.18282, 0.24375, 0.39452, 0.79421", \
-                        "0.18119, 0.18818, 0.20275, 0.23201, 0.29392, 0.44487, 0.84443", \
-                        "0.26015, 0.26842, 0.28534, 0.31792, 0.38308, 0.53577, 0.93555", \
-                        "0.40364, 0.41357, 0.43420, 0.47312, 0.54518, 0.70041, 1.1008");
+                    values ("0.094373, 0.10046, 0.11364, 0.14123, 0.20236, 0.35436, 0.75755", \
+                        "0.099119, 0.10519, 0.11837, 0.14597, 0.20710, 0.35911, 0.76231", \
+                        "0.11021, 0.11629, 0.12946, 0.15708, 0.21821, 0.37023, 0.77342", \
+                        "0.13456, 0.14062, 0.15383, 0.18153, 0.24273, 0.39478, 0.79801", \
+                        "0.18062, 0.18729, 0.20147, 0.23053, 0.29274, 0.44494, 0.84807", \
+                        "0.25866, 0.26657, 0.28309, 0.31550, 0.38095, 0.53480, 0.93816", \
+                        "0.40140, 0.41098, 0.43112, 0.46980, 0.54208, 0.69851, 1.1025");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019207, 0.027720, 0.051025, 0.11439, 0.28384, 0.73622, 1.9445", \
-                        "0.019221, 0.027711, 0.051038, 0.11434, 0.28378, 0.73637, 1.9446", \
-                        "0.019261, 0.027744, 0.051031, 0.11440, 0.28387, 0.73637, 1.9447", \
-                        "0.020497, 0.028634, 0.051529, 0.11452, 0.28395, 0.73621, 1.9445", \
-                        "0.023950, 0.031136, 0.052557, 0.11480, 0.28405, 0.73647, 1.9444", \
-                        "0.030766, 0.037568, 0.056517, 0.11575, 0.28467, 0.73685, 1.9447", \
-                        "0.041687, 0.049741, 0.067812, 0.12062, 0.28538, 0.73720, 1.9450");
+                    values ("0.022939, 0.032277, 0.057822, 0.12702, 0.31182, 0.80513, 2.1231", \
+                        "0.022942, 0.032312, 0.057785, 0.12697, 0.31177, 0.80522, 2.1231", \
+                        "0.022956, 0.032272, 0.057784, 0.12691, 0.31160, 0.80521, 2.1234", \
+                        "0.023900, 0.032932, 0.058123, 0.12702, 0.31196, 0.80534, 2.1235", \
+                        "0.026581, 0.034874, 0.059010, 0.12722, 0.31192, 0.80529, 2.1236", \
+                        "0.032632, 0.040196, 0.061929, 0.12792, 0.31232, 0.80573, 2.1233", \
+                        "0.043233, 0.051507, 0.071349, 0.13161, 0.31309, 0.80635, 2.1238");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019986, 0.024693, 0.035728, 0.062313, 0.13148, 0.32429, 0.85067", \
-                        "0.019991, 0.024655, 0.035744, 0.062318, 0.13146, 0.32430, 0.85069", \
-                        "0.019975, 0.024706, 0.035757, 0.062339, 0.13146, 0.32426, 0.85064", \
-                        "0.020148, 0.024807, 0.035893, 0.062387, 0.13148, 0.32431, 0.85077", \
-                        "0.023050, 0.027908, 0.038961, 0.065090, 0.13283, 0.32451, 0.85066", \
-                        "0.029377, 0.034821, 0.046519, 0.072409, 0.13837, 0.32707, 0.85107", \
-                        "0.039032, 0.045437, 0.059188, 0.086872, 0.14992, 0.33124, 0.85301");
+                    values ("0.021002, 0.025670, 0.036925, 0.064123, 0.13483, 0.33153, 0.86872", \
+                        "0.020997, 0.025652, 0.036935, 0.064135, 0.13484, 0.33155, 0.86877", \
+                        "0.021012, 0.025655, 0.036936, 0.064143, 0.13484, 0.33156, 0.86881", \
+                        "0.021168, 0.025835, 0.037034, 0.064162, 0.13484, 0.33157, 0.86885", \
+                        "0.024022, 0.028802, 0.039952, 0.066737, 0.13619, 0.33178, 0.86880", \
+                        "0.030334, 0.035655, 0.047388, 0.073873, 0.14152, 0.33424, 0.86926", \
+                        "0.039746, 0.046065, 0.059804, 0.087886, 0.15279, 0.33820, 0.87095");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isohi_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042402, 0.049315, 0.066831, 0.11190, 0.23053, 0.54620, 1.3888", \
-                        "0.046493, 0.053358, 0.070829, 0.11595, 0.23462, 0.55024, 1.3930", \
-                        "0.055301, 0.062091, 0.079456, 0.12464, 0.24351, 0.55929, 1.4020", \
-                        "0.066883, 0.073789, 0.091148, 0.13631, 0.25533, 0.57120, 1.4140", \
-                        "0.076200, 0.083717, 0.10129, 0.14626, 0.26535, 0.58155, 1.4244", \
-                        "0.071079, 0.080464, 0.099981, 0.14495, 0.26380, 0.58009, 1.4231", \
-                        "0.020171, 0.032599, 0.057774, 0.10664, 0.22535, 0.54131, 1.3846");
+                    values ("0.044342, 0.051666, 0.070324, 0.11865, 0.24631, 0.58654, 1.4947", \
+                        "0.048424, 0.055704, 0.074329, 0.12274, 0.25049, 0.59067, 1.4989", \
+                        "0.056943, 0.064179, 0.082756, 0.13122, 0.25914, 0.59934, 1.5076", \
+                        "0.067679, 0.074984, 0.093584, 0.14207, 0.27010, 0.61055, 1.5188", \
+                        "0.075945, 0.083645, 0.10235, 0.15078, 0.27896, 0.61950, 1.5279", \
+                        "0.069598, 0.078821, 0.098851, 0.14717, 0.27522, 0.61601, 1.5244", \
+                        "0.016279, 0.028386, 0.053408, 0.10425, 0.23204, 0.57258, 1.4814");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082383, 0.088841, 0.10247, 0.13039, 0.19127, 0.34200, 0.74154", \
-                        "0.085891, 0.092317, 0.10594, 0.13385, 0.19475, 0.34545, 0.74511", \
-                        "0.096452, 0.10286, 0.11645, 0.14437, 0.20527, 0.35606, 0.75555", \
-                        "0.12339, 0.12977, 0.14333, 0.17127, 0.23224, 0.38300, 0.78266", \
-                        "0.17510, 0.18238, 0.19715, 0.22647, 0.28873, 0.43970, 0.83923", \
-                        "0.25768, 0.26665, 0.28462, 0.31741, 0.38193, 0.53501, 0.93489", \
-                        "0.40287, 0.41364, 0.43572, 0.47571, 0.54634, 0.70009, 1.1014");
+                    values ("0.081542, 0.087640, 0.10090, 0.12864, 0.18989, 0.34198, 0.74524", \
+                        "0.085140, 0.091256, 0.10452, 0.13227, 0.19351, 0.34562, 0.74887", \
+                        "0.095786, 0.10187, 0.11510, 0.14285, 0.20413, 0.35625, 0.75950", \
+                        "0.12272, 0.12876, 0.14199, 0.16979, 0.23112, 0.38327, 0.78651", \
+                        "0.17363, 0.18053, 0.19485, 0.22399, 0.28670, 0.43897, 0.84214", \
+                        "0.25530, 0.26372, 0.28109, 0.31328, 0.37797, 0.53249, 0.93602", \
+                        "0.39995, 0.41021, 0.43153, 0.47055, 0.54074, 0.69570, 1.1008");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018803, 0.027347, 0.050723, 0.11420, 0.28353, 0.73610, 1.9444", \
-                        "0.018844, 0.027356, 0.050771, 0.11417, 0.28354, 0.73629, 1.9444", \
-                        "0.019106, 0.027472, 0.050790, 0.11423, 0.28372, 0.73623, 1.9445", \
-                        "0.020711, 0.028661, 0.051425, 0.11429, 0.28384, 0.73620, 1.9446", \
-                        "0.024910, 0.031848, 0.052808, 0.11482, 0.28418, 0.73636, 1.9445", \
-                        "0.032793, 0.039780, 0.058092, 0.11601, 0.28434, 0.73663, 1.9444", \
-                        "0.046005, 0.054512, 0.073132, 0.12405, 0.28574, 0.73748, 1.9452");
+                    values ("0.022454, 0.031888, 0.057575, 0.12676, 0.31151, 0.80534, 2.1230", \
+                        "0.022470, 0.031841, 0.057572, 0.12676, 0.31180, 0.80508, 2.1234", \
+                        "0.022707, 0.032001, 0.057506, 0.12676, 0.31183, 0.80529, 2.1231", \
+                        "0.023981, 0.032894, 0.058109, 0.12683, 0.31180, 0.80522, 2.1233", \
+                        "0.027325, 0.035430, 0.059055, 0.12732, 0.31213, 0.80521, 2.1235", \
+                        "0.034797, 0.042214, 0.063214, 0.12805, 0.31221, 0.80575, 2.1234", \
+                        "0.047663, 0.056144, 0.076005, 0.13396, 0.31342, 0.80633, 2.1236");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019995, 0.024703, 0.035739, 0.062326, 0.13146, 0.32427, 0.85068", \
-                        "0.019976, 0.024675, 0.035746, 0.062333, 0.13147, 0.32430, 0.85069", \
-                        "0.020025, 0.024715, 0.035780, 0.062345, 0.13149, 0.32427, 0.85070", \
-                        "0.020215, 0.024928, 0.035959, 0.062449, 0.13149, 0.32429, 0.85066", \
-                        "0.025178, 0.029720, 0.040191, 0.065885, 0.13345, 0.32458, 0.85071", \
-                        "0.033452, 0.039011, 0.050072, 0.073602, 0.13846, 0.32795, 0.85130", \
-                        "0.044588, 0.051284, 0.064863, 0.089929, 0.14897, 0.33071, 0.85446");
+                    values ("0.020986, 0.025610, 0.036871, 0.064033, 0.13477, 0.33159, 0.86884", \
+                        "0.020992, 0.025647, 0.036861, 0.064034, 0.13478, 0.33154, 0.86888", \
+                        "0.020987, 0.025640, 0.036884, 0.064034, 0.13477, 0.33157, 0.86879", \
+                        "0.021168, 0.025839, 0.036995, 0.064131, 0.13480, 0.33154, 0.86893", \
+                        "0.025927, 0.030302, 0.040924, 0.067408, 0.13681, 0.33189, 0.86874", \
+                        "0.033910, 0.039163, 0.049942, 0.074248, 0.14127, 0.33541, 0.86965", \
+                        "0.044586, 0.050977, 0.064107, 0.089285, 0.15061, 0.33759, 0.87277");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isohi_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0076610, 0.0093987, 0.013866, 0.025386, 0.055702, 0.13649, 0.35210", \
-                        "0.0075504, 0.0092704, 0.013725, 0.025264, 0.055612, 0.13639, 0.35200", \
-                        "0.0072785, 0.0089691, 0.013401, 0.024955, 0.055335, 0.13615, 0.35179", \
-                        "0.0070076, 0.0086686, 0.013049, 0.024593, 0.055037, 0.13591, 0.35153", \
-                        "0.0070243, 0.0086558, 0.012991, 0.024496, 0.054951, 0.13588, 0.35156", \
-                        "0.0079524, 0.0095420, 0.013828, 0.025266, 0.055704, 0.13665, 0.35238", \
-                        "0.011196, 0.012737, 0.016948, 0.028294, 0.058654, 0.13961, 0.35537");
+                    values ("0.0069987, 0.0087010, 0.013108, 0.024568, 0.054852, 0.13562, 0.35122", \
+                        "0.0068952, 0.0085858, 0.012988, 0.024462, 0.054761, 0.13553, 0.35113", \
+                        "0.0066389, 0.0083113, 0.012699, 0.024199, 0.054542, 0.13534, 0.35094", \
+                        "0.0063888, 0.0080368, 0.012397, 0.023898, 0.054280, 0.13512, 0.35074", \
+                        "0.0064225, 0.0080442, 0.012368, 0.023840, 0.054233, 0.13512, 0.35077", \
+                        "0.0073110, 0.0088943, 0.013150, 0.024569, 0.054953, 0.13585, 0.35155", \
+                        "0.010455, 0.011965, 0.016083, 0.027267, 0.057496, 0.13837, 0.35409");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012953, 0.011466, 0.0074368, -0.0036353, -0.033715, -0.11439, -0.32995", \
-                        "0.012752, 0.011260, 0.0072317, -0.0038603, -0.033905, -0.11459, -0.33009", \
-                        "0.012593, 0.011104, 0.0070570, -0.0040262, -0.034097, -0.11475, -0.33036", \
-                        "0.012554, 0.011041, 0.0069630, -0.0041231, -0.034154, -0.11478, -0.33033", \
-                        "0.012845, 0.011292, 0.0071671, -0.0039410, -0.033934, -0.11452, -0.33006", \
-                        "0.013954, 0.012349, 0.0081490, -0.0030132, -0.033019, -0.11357, -0.32905", \
-                        "0.017094, 0.015390, 0.011079, -0.00018547, -0.030233, -0.11077, -0.32622");
+                    values ("0.012849, 0.011331, 0.0072185, -0.0039780, -0.034140, -0.11485, -0.33043", \
+                        "0.012675, 0.011163, 0.0070479, -0.0041448, -0.034304, -0.11501, -0.33059", \
+                        "0.012543, 0.011023, 0.0069051, -0.0042842, -0.034437, -0.11514, -0.33072", \
+                        "0.012517, 0.010984, 0.0068497, -0.0043275, -0.034457, -0.11514, -0.33072", \
+                        "0.012817, 0.011253, 0.0070934, -0.0040936, -0.034201, -0.11487, -0.33044", \
+                        "0.013915, 0.012309, 0.0080930, -0.0031370, -0.033261, -0.11392, -0.32947", \
+                        "0.016971, 0.015307, 0.011007, -0.00030269, -0.030475, -0.11118, -0.32676");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isohi_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042402, 0.049315, 0.066831, 0.11190, 0.23053, 0.54620, 1.3888", \
-                        "0.046493, 0.053358, 0.070829, 0.11595, 0.23462, 0.55024, 1.3930", \
-                        "0.055301, 0.062091, 0.079456, 0.12464, 0.24351, 0.55929, 1.4020", \
-                        "0.066883, 0.073789, 0.091148, 0.13631, 0.25533, 0.57120, 1.4140", \
-                        "0.076200, 0.083717, 0.10129, 0.14626, 0.26535, 0.58155, 1.4244", \
-                        "0.071079, 0.080464, 0.099981, 0.14495, 0.26380, 0.58009, 1.4231", \
-                        "0.020171, 0.032599, 0.057774, 0.10664, 0.22535, 0.54131, 1.3846");
+                    values ("0.044342, 0.051666, 0.070324, 0.11865, 0.24631, 0.58654, 1.4947", \
+                        "0.048424, 0.055704, 0.074329, 0.12274, 0.25049, 0.59067, 1.4989", \
+                        "0.056943, 0.064179, 0.082756, 0.13122, 0.25914, 0.59934, 1.5076", \
+                        "0.067679, 0.074984, 0.093584, 0.14207, 0.27010, 0.61055, 1.5188", \
+                        "0.075945, 0.083645, 0.10235, 0.15078, 0.27896, 0.61950, 1.5279", \
+                        "0.069598, 0.078821, 0.098851, 0.14717, 0.27522, 0.61601, 1.5244", \
+                        "0.016279, 0.028386, 0.053408, 0.10425, 0.23204, 0.57258, 1.4814");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082383, 0.088841, 0.10247, 0.13039, 0.19127, 0.34200, 0.74154", \
-                        "0.085891, 0.092317, 0.10594, 0.13385, 0.19475, 0.34545, 0.74511", \
-                        "0.096452, 0.10286, 0.11645, 0.14437, 0.20527, 0.35606, 0.75555", \
-                        "0.12339, 0.12977, 0.14333, 0.17127, 0.23224, 0.38300, 0.78266", \
-                        "0.17510, 0.18238, 0.19715, 0.22647, 0.28873, 0.43970, 0.83923", \
-                        "0.25768, 0.26665, 0.28462, 0.31741, 0.38193, 0.53501, 0.93489", \
-                        "0.40287, 0.41364, 0.43572, 0.47571, 0.54634, 0.70009, 1.1014");
+                    values ("0.081542, 0.087640, 0.10090, 0.12864, 0.18989, 0.34198, 0.74524", \
+                        "0.085140, 0.091256, 0.10452, 0.13227, 0.19351, 0.34562, 0.74887", \
+                        "0.095786, 0.10187, 0.11510, 0.14285, 0.20413, 0.35625, 0.75950", \
+                        "0.12272, 0.12876, 0.14199, 0.16979, 0.23112, 0.38327, 0.78651", \
+                        "0.17363, 0.18053, 0.19485, 0.22399, 0.28670, 0.43897, 0.84214", \
+                        "0.25530, 0.26372, 0.28109, 0.31328, 0.37797, 0.53249, 0.93602", \
+                        "0.39995, 0.41021, 0.43153, 0.47055, 0.54074, 0.69570, 1.1008");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018803, 0.027347, 0.050723, 0.11420, 0.28353, 0.73610, 1.9444", \
-                        "0.018844, 0.027356, 0.050771, 0.11417, 0.28354, 0.73629, 1.9444", \
-                        "0.019106, 0.027472, 0.050790, 0.11423, 0.28372, 0.73623, 1.9445", \
-                        "0.020711, 0.028661, 0.051425, 0.11429, 0.28384, 0.73620, 1.9446", \
-                        "0.024910, 0.031848, 0.052808, 0.11482, 0.28418, 0.73636, 1.9445", \
-                        "0.032793, 0.039780, 0.058092, 0.11601, 0.28434, 0.73663, 1.9444", \
-                        "0.046005, 0.054512, 0.073132, 0.12405, 0.28574, 0.73748, 1.9452");
+                    values ("0.022454, 0.031888, 0.057575, 0.12676, 0.31151, 0.80534, 2.1230", \
+                        "0.022470, 0.031841, 0.057572, 0.12676, 0.31180, 0.80508, 2.1234", \
+                        "0.022707, 0.032001, 0.057506, 0.12676, 0.31183, 0.80529, 2.1231", \
+                        "0.023981, 0.032894, 0.058109, 0.12683, 0.31180, 0.80522, 2.1233", \
+                        "0.027325, 0.035430, 0.059055, 0.12732, 0.31213, 0.80521, 2.1235", \
+                        "0.034797, 0.042214, 0.063214, 0.12805, 0.31221, 0.80575, 2.1234", \
+                        "0.047663, 0.056144, 0.076005, 0.13396, 0.31342, 0.80633, 2.1236");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019995, 0.024703, 0.035739, 0.062326, 0.13146, 0.32427, 0.85068", \
-                        "0.019976, 0.024675, 0.035746, 0.062333, 0.13147, 0.32430, 0.85069", \
-                        "0.020025, 0.024715, 0.035780, 0.062345, 0.13149, 0.32427, 0.85070", \
-                        "0.020215, 0.024928, 0.035959, 0.062449, 0.13149, 0.32429, 0.85066", \
-                        "0.025178, 0.029720, 0.040191, 0.065885, 0.13345, 0.32458, 0.85071", \
-                        "0.033452, 0.039011, 0.050072, 0.073602, 0.13846, 0.32795, 0.85130", \
-                        "0.044588, 0.051284, 0.064863, 0.089929, 0.14897, 0.33071, 0.85446");
+                    values ("0.020986, 0.025610, 0.036871, 0.064033, 0.13477, 0.33159, 0.86884", \
+                        "0.020992, 0.025647, 0.036861, 0.064034, 0.13478, 0.33154, 0.86888", \
+                        "0.020987, 0.025640, 0.036884, 0.064034, 0.13477, 0.33157, 0.86879", \
+                        "0.021168, 0.025839, 0.036995, 0.064131, 0.13480, 0.33154, 0.86893", \
+                        "0.025927, 0.030302, 0.040924, 0.067408, 0.13681, 0.33189, 0.86874", \
+                        "0.033910, 0.039163, 0.049942, 0.074248, 0.14127, 0.33541, 0.86965", \
+                        "0.044586, 0.050977, 0.064107, 0.089285, 0.15061, 0.33759, 0.87277");
                 }
             }
         }

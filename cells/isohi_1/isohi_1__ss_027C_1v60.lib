@@ -51,13 +51,13 @@ library ("gatelabs__isohi_1__ss_027C_1v60") {
     }
     cell ("gatelabs__isohi_1") {
         area : 12.512;
-        cell_leakage_power : 0.0069768;
+        cell_leakage_power : 0.0069769;
         leakage_power () {
-            value : 0.0081507;
+            value : 0.0081509;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0055902;
+            value : 0.0055903;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -92,9 +92,9 @@ library ("gatelabs__isohi_1__ss_027C_1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0018987;
-            rise_capacitance : 0.0018941;
-            fall_capacitance : 0.0019033;
+            capacitance : 0.0019411;
+            rise_capacitance : 0.0019359;
+            fall_capacitance : 0.0019463;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isohi_1__ss_027C_1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0017785;
-            rise_capacitance : 0.0017787;
-            fall_capacitance : 0.0017783;
+            capacitance : 0.0019255;
+            rise_capacitance : 0.0019261;
+            fall_capacitance : 0.0019250;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isohi_1__ss_027C_1v60") {
         pin ("X") {
             direction : "output";
             function : "(SLEEP|A)";
-            max_capacitance : 0.075052;
+            max_capacitance : 0.068628;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isohi_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10675, 0.11996, 0.15339, 0.23954, 0.46666, 1.0711, 2.6839", \
-                        "0.11242, 0.12565, 0.15910, 0.24531, 0.47238, 1.0768, 2.6896", \
-                        "0.12588, 0.13906, 0.17249, 0.25872, 0.48589, 1.0903, 2.7031", \
-                        "0.15744, 0.17050, 0.20379, 0.29013, 0.51745, 1.1220, 2.7348", \
-                        "0.22432, 0.23755, 0.27087, 0.35715, 0.58473, 1.1895, 2.8024", \
-                        "0.33498, 0.34891, 0.38279, 0.46941, 0.69732, 1.3022, 2.9153", \
-                        "0.51038, 0.52640, 0.56228, 0.64917, 0.87715, 1.4827, 3.0958");
+                    values ("0.10703, 0.12078, 0.15604, 0.24755, 0.48931, 1.1330, 2.8508", \
+                        "0.11272, 0.12649, 0.16179, 0.25331, 0.49500, 1.1387, 2.8565", \
+                        "0.12621, 0.13994, 0.17519, 0.26676, 0.50854, 1.1522, 2.8700", \
+                        "0.15779, 0.17144, 0.20661, 0.29820, 0.54022, 1.1840, 2.9019", \
+                        "0.22325, 0.23703, 0.27222, 0.36382, 0.60598, 1.2500, 2.9680", \
+                        "0.33116, 0.34549, 0.38105, 0.47300, 0.71534, 1.3595, 3.0776", \
+                        "0.50196, 0.51796, 0.55513, 0.64725, 0.88975, 1.5344, 3.2525");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23380, 0.24696, 0.27507, 0.33359, 0.46492, 0.79801, 1.6846", \
-                        "0.23938, 0.25253, 0.28065, 0.33920, 0.47054, 0.80360, 1.6902", \
-                        "0.25394, 0.26702, 0.29513, 0.35369, 0.48502, 0.81810, 1.7047", \
-                        "0.28890, 0.30196, 0.33001, 0.38857, 0.51992, 0.85295, 1.7396", \
-                        "0.36626, 0.37927, 0.40729, 0.46584, 0.59727, 0.93036, 1.8170", \
-                        "0.53639, 0.54987, 0.57846, 0.63758, 0.76929, 1.1025, 1.9892", \
-                        "0.86683, 0.88240, 0.91496, 0.97972, 1.1167, 1.4518, 2.3382");
+                    values ("0.22563, 0.23807, 0.26521, 0.32280, 0.45384, 0.78790, 1.6778", \
+                        "0.23168, 0.24410, 0.27126, 0.32887, 0.45994, 0.79395, 1.6840", \
+                        "0.24679, 0.25923, 0.28638, 0.34399, 0.47508, 0.80912, 1.6991", \
+                        "0.28243, 0.29480, 0.32191, 0.37956, 0.51064, 0.84470, 1.7347", \
+                        "0.36007, 0.37241, 0.39956, 0.45726, 0.58843, 0.92252, 1.8125", \
+                        "0.52923, 0.54213, 0.56999, 0.62846, 0.76004, 1.0942, 1.9842", \
+                        "0.85653, 0.87145, 0.90315, 0.96725, 1.1040, 1.4401, 2.3297");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038703, 0.054549, 0.097599, 0.21397, 0.52587, 1.3583, 3.5816", \
-                        "0.038694, 0.054553, 0.097618, 0.21410, 0.52589, 1.3583, 3.5817", \
-                        "0.038789, 0.054552, 0.097616, 0.21403, 0.52587, 1.3583, 3.5817", \
-                        "0.038685, 0.054561, 0.097597, 0.21412, 0.52574, 1.3583, 3.5815", \
-                        "0.040126, 0.055539, 0.097979, 0.21397, 0.52588, 1.3584, 3.5817", \
-                        "0.044386, 0.059001, 0.10017, 0.21545, 0.52644, 1.3583, 3.5816", \
-                        "0.055734, 0.068721, 0.10617, 0.21741, 0.52805, 1.3596, 3.5817");
+                    values ("0.044764, 0.061678, 0.10761, 0.23196, 0.56479, 1.4534, 3.8267", \
+                        "0.044706, 0.061654, 0.10772, 0.23215, 0.56487, 1.4534, 3.8266", \
+                        "0.044671, 0.061649, 0.10767, 0.23217, 0.56487, 1.4534, 3.8267", \
+                        "0.044729, 0.061620, 0.10768, 0.23209, 0.56486, 1.4535, 3.8267", \
+                        "0.045818, 0.062405, 0.10799, 0.23204, 0.56476, 1.4534, 3.8269", \
+                        "0.049402, 0.065333, 0.10965, 0.23314, 0.56529, 1.4534, 3.8267", \
+                        "0.059629, 0.073532, 0.11459, 0.23468, 0.56658, 1.4545, 3.8267");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042301, 0.052077, 0.075637, 0.13340, 0.28796, 0.71965, 1.8894", \
-                        "0.042252, 0.052081, 0.075642, 0.13342, 0.28798, 0.71967, 1.8893", \
-                        "0.042238, 0.052097, 0.075646, 0.13338, 0.28798, 0.71968, 1.8893", \
-                        "0.042295, 0.052098, 0.075662, 0.13343, 0.28798, 0.71958, 1.8892", \
-                        "0.042307, 0.052148, 0.075707, 0.13349, 0.28801, 0.71962, 1.8894", \
-                        "0.044843, 0.054562, 0.077690, 0.13452, 0.28831, 0.71972, 1.8894", \
-                        "0.054810, 0.065040, 0.089230, 0.14617, 0.29644, 0.72204, 1.8892");
+                    values ("0.043858, 0.053545, 0.077135, 0.13536, 0.29137, 0.72697, 1.9071", \
+                        "0.043764, 0.053577, 0.077126, 0.13536, 0.29140, 0.72701, 1.9070", \
+                        "0.043900, 0.053546, 0.077150, 0.13538, 0.29139, 0.72704, 1.9072", \
+                        "0.043900, 0.053555, 0.077150, 0.13535, 0.29138, 0.72697, 1.9070", \
+                        "0.043964, 0.053605, 0.077195, 0.13535, 0.29140, 0.72696, 1.9069", \
+                        "0.046680, 0.056162, 0.079296, 0.13657, 0.29174, 0.72707, 1.9068", \
+                        "0.056288, 0.066618, 0.090576, 0.14774, 0.29941, 0.72916, 1.9072");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isohi_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0064532, 0.0075994, 0.010545, 0.018253, 0.038672, 0.093073, 0.23817", \
-                        "0.0063987, 0.0075277, 0.010483, 0.018216, 0.038622, 0.093018, 0.23811", \
-                        "0.0063234, 0.0074589, 0.010406, 0.018137, 0.038551, 0.092945, 0.23804", \
-                        "0.0061835, 0.0073057, 0.010246, 0.017981, 0.038424, 0.092831, 0.23794", \
-                        "0.0059896, 0.0071028, 0.010035, 0.017765, 0.038233, 0.092666, 0.23778", \
-                        "0.0058093, 0.0069183, 0.0098386, 0.017559, 0.038035, 0.092494, 0.23765", \
-                        "0.0056959, 0.0067971, 0.0097069, 0.017413, 0.037877, 0.092361, 0.23756");
+                    values ("0.0060392, 0.0071572, 0.010087, 0.017776, 0.038184, 0.092572, 0.23753", \
+                        "0.0059899, 0.0071079, 0.010039, 0.017731, 0.038138, 0.092524, 0.23748", \
+                        "0.0059232, 0.0070387, 0.0099667, 0.017662, 0.038073, 0.092460, 0.23742", \
+                        "0.0058033, 0.0069141, 0.0098358, 0.017541, 0.037967, 0.092364, 0.23733", \
+                        "0.0056417, 0.0067457, 0.0096607, 0.017370, 0.037815, 0.092233, 0.23722", \
+                        "0.0054974, 0.0065954, 0.0095026, 0.017205, 0.037658, 0.092097, 0.23712", \
+                        "0.0054053, 0.0064989, 0.0093990, 0.017091, 0.037537, 0.091993, 0.23710");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010217, 0.0092275, 0.0065166, -0.00096516, -0.021230, -0.075569, -0.22071", \
-                        "0.010143, 0.0091569, 0.0064437, -0.0010294, -0.021304, -0.075631, -0.22073", \
-                        "0.010038, 0.0090565, 0.0063383, -0.0011341, -0.021418, -0.075759, -0.22088", \
-                        "0.0099380, 0.0089477, 0.0062329, -0.0012408, -0.021512, -0.075838, -0.22098", \
-                        "0.0098558, 0.0088591, 0.0061398, -0.0013395, -0.021600, -0.075919, -0.22105", \
-                        "0.0097610, 0.0087547, 0.0060168, -0.0014527, -0.021686, -0.075985, -0.22112", \
-                        "0.0096674, 0.0086480, 0.0058904, -0.0015871, -0.021791, -0.076054, -0.22116");
+                    values ("0.0099862, 0.0089730, 0.0062041, -0.0013615, -0.021709, -0.076073, -0.22122", \
+                        "0.0099368, 0.0089241, 0.0061552, -0.0014086, -0.021755, -0.076118, -0.22127", \
+                        "0.0098685, 0.0088564, 0.0060860, -0.0014753, -0.021819, -0.076181, -0.22133", \
+                        "0.0097981, 0.0087851, 0.0060158, -0.0015419, -0.021882, -0.076244, -0.22140", \
+                        "0.0097369, 0.0087199, 0.0059478, -0.0015992, -0.021926, -0.076283, -0.22143", \
+                        "0.0096665, 0.0086435, 0.0058730, -0.0016541, -0.021953, -0.076297, -0.22145", \
+                        "0.0095894, 0.0085602, 0.0057809, -0.0017382, -0.022002, -0.076318, -0.22145");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isohi_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10675, 0.11996, 0.15339, 0.23954, 0.46666, 1.0711, 2.6839", \
-                        "0.11242, 0.12565, 0.15910, 0.24531, 0.47238, 1.0768, 2.6896", \
-                        "0.12588, 0.13906, 0.17249, 0.25872, 0.48589, 1.0903, 2.7031", \
-                        "0.15744, 0.17050, 0.20379, 0.29013, 0.51745, 1.1220, 2.7348", \
-                        "0.22432, 0.23755, 0.27087, 0.35715, 0.58473, 1.1895, 2.8024", \
-                        "0.33498, 0.34891, 0.38279, 0.46941, 0.69732, 1.3022, 2.9153", \
-                        "0.51038, 0.52640, 0.56228, 0.64917, 0.87715, 1.4827, 3.0958");
+                    values ("0.10703, 0.12078, 0.15604, 0.24755, 0.48931, 1.1330, 2.8508", \
+                        "0.11272, 0.12649, 0.16179, 0.25331, 0.49500, 1.1387, 2.8565", \
+                        "0.12621, 0.13994, 0.17519, 0.26676, 0.50854, 1.1522, 2.8700", \
+                        "0.15779, 0.17144, 0.20661, 0.29820, 0.54022, 1.1840, 2.9019", \
+                        "0.22325, 0.23703, 0.27222, 0.36382, 0.60598, 1.2500, 2.9680", \
+                        "0.33116, 0.34549, 0.38105, 0.47300, 0.71534, 1.3595, 3.0776", \
+                        "0.50196, 0.51796, 0.55513, 0.64725, 0.88975, 1.5344, 3.2525");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23380, 0.24696, 0.27507, 0.33359, 0.46492, 0.79801, 1.6846", \
-                        "0.23938, 0.25253, 0.28065, 0.33920, 0.47054, 0.80360, 1.6902", \
-                        "0.25394, 0.26702, 0.29513, 0.35369, 0.48502, 0.81810, 1.7047", \
-                        "0.28890, 0.30196, 0.33001, 0.38857, 0.51992, 0.85295, 1.7396", \
-                        "0.36626, 0.37927, 0.40729, 0.46584, 0.59727, 0.93036, 1.8170", \
-                        "0.53639, 0.54987, 0.57846, 0.63758, 0.76929, 1.1025, 1.9892", \
-                        "0.86683, 0.88240, 0.91496, 0.97972, 1.1167, 1.4518, 2.3382");
+                    values ("0.22563, 0.23807, 0.26521, 0.32280, 0.45384, 0.78790, 1.6778", \
+                        "0.23168, 0.24410, 0.27126, 0.32887, 0.45994, 0.79395, 1.6840", \
+                        "0.24679, 0.25923, 0.28638, 0.34399, 0.47508, 0.80912, 1.6991", \
+                        "0.28243, 0.29480, 0.32191, 0.37956, 0.51064, 0.84470, 1.7347", \
+                        "0.36007, 0.37241, 0.39956, 0.45726, 0.58843, 0.92252, 1.8125", \
+                        "0.52923, 0.54213, 0.56999, 0.62846, 0.76004, 1.0942, 1.9842", \
+                        "0.85653, 0.87145, 0.90315, 0.96725, 1.1040, 1.4401, 2.3297");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038703, 0.054549, 0.097599, 0.21397, 0.52587, 1.3583, 3.5816", \
-                        "0.038694, 0.054553, 0.097618, 0.21410, 0.52589, 1.3583, 3.5817", \
-                        "0.038789, 0.054552, 0.097616, 0.21403, 0.52587, 1.3583, 3.5817", \
-                        "0.038685, 0.054561, 0.097597, 0.21412, 0.52574, 1.3583, 3.5815", \
-                        "0.040126, 0.055539, 0.097979, 0.21397, 0.52588, 1.3584, 3.5817", \
-                        "0.044386, 0.059001, 0.10017, 0.21545, 0.52644, 1.3583, 3.5816", \
-                        "0.055734, 0.068721, 0.10617, 0.21741, 0.52805, 1.3596, 3.5817");
+                    values ("0.044764, 0.061678, 0.10761, 0.23196, 0.56479, 1.4534, 3.8267", \
+                        "0.044706, 0.061654, 0.10772, 0.23215, 0.56487, 1.4534, 3.8266", \
+                        "0.044671, 0.061649, 0.10767, 0.23217, 0.56487, 1.4534, 3.8267", \
+                        "0.044729, 0.061620, 0.10768, 0.23209, 0.56486, 1.4535, 3.8267", \
+                        "0.045818, 0.062405, 0.10799, 0.23204, 0.56476, 1.4534, 3.8269", \
+                        "0.049402, 0.065333, 0.10965, 0.23314, 0.56529, 1.4534, 3.8267", \
+                        "0.059629, 0.073532, 0.11459, 0.23468, 0.56658, 1.4545, 3.8267");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042301, 0.052077, 0.075637, 0.13340, 0.28796, 0.71965, 1.8894", \
-                        "0.042252, 0.052081, 0.075642, 0.13342, 0.28798, 0.71967, 1.8893", \
-                        "0.042238, 0.052097, 0.075646, 0.13338, 0.28798, 0.71968, 1.8893", \
-                        "0.042295, 0.052098, 0.075662, 0.13343, 0.28798, 0.71958, 1.8892", \
-                        "0.042307, 0.052148, 0.075707, 0.13349, 0.28801, 0.71962, 1.8894", \
-                        "0.044843, 0.054562, 0.077690, 0.13452, 0.28831, 0.71972, 1.8894", \
-                        "0.054810, 0.065040, 0.089230, 0.14617, 0.29644, 0.72204, 1.8892");
+                    values ("0.043858, 0.053545, 0.077135, 0.13536, 0.29137, 0.72697, 1.9071", \
+                        "0.043764, 0.053577, 0.077126, 0.13536, 0.29140, 0.72701, 1.9070", \
+                        "0.043900, 0.053546, 0.077150, 0.13538, 0.29139, 0.72704, 1.9072", \
+                        "0.043900, 0.053555, 0.077150, 0.13535, 0.29138, 0.72697, 1.9070", \
+                        "0.043964, 0.053605, 0.077195, 0.13535, 0.29140, 0.72696, 1.9069", \
+                        "0.046680, 0.056162, 0.079296, 0.13657, 0.29174, 0.72707, 1.9068", \
+                        "0.056288, 0.066618, 0.090576, 0.14774, 0.29941, 0.72916, 1.9072");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isohi_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.095995, 0.10914, 0.14232, 0.22800, 0.45453, 1.0584, 2.6708", \
-                        "0.10190, 0.11504, 0.14826, 0.23397, 0.46050, 1.0644, 2.6768", \
-                        "0.11537, 0.12844, 0.16162, 0.24751, 0.47413, 1.0780, 2.6903", \
-                        "0.14653, 0.15952, 0.19261, 0.27860, 0.50561, 1.1097, 2.7220", \
-                        "0.20834, 0.22159, 0.25486, 0.34091, 0.56812, 1.1725, 2.7850", \
-                        "0.30887, 0.32296, 0.35686, 0.44324, 0.67083, 1.2753, 2.8879", \
-                        "0.46620, 0.48299, 0.51959, 0.60638, 0.83384, 1.4390, 3.0516");
+                    values ("0.097107, 0.11078, 0.14570, 0.23665, 0.47780, 1.1210, 2.8384", \
+                        "0.10300, 0.11668, 0.15160, 0.24263, 0.48379, 1.1270, 2.8443", \
+                        "0.11644, 0.13007, 0.16498, 0.25614, 0.49738, 1.1406, 2.8580", \
+                        "0.14750, 0.16106, 0.19593, 0.28728, 0.52876, 1.1721, 2.8895", \
+                        "0.20743, 0.22120, 0.25630, 0.34765, 0.58942, 1.2330, 2.9505", \
+                        "0.30464, 0.31906, 0.35462, 0.44624, 0.68840, 1.3321, 3.0497", \
+                        "0.45644, 0.47310, 0.51077, 0.60275, 0.84487, 1.4892, 3.2068");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20719, 0.22028, 0.24836, 0.30685, 0.43821, 0.77133, 1.6579", \
-                        "0.21162, 0.22471, 0.25279, 0.31130, 0.44266, 0.77577, 1.6623", \
-                        "0.22415, 0.23723, 0.26532, 0.32383, 0.45519, 0.78827, 1.6749", \
-                        "0.25690, 0.27000, 0.29803, 0.35653, 0.48789, 0.82099, 1.7076", \
-                        "0.33656, 0.34953, 0.37746, 0.43597, 0.56746, 0.90067, 1.7874", \
-                        "0.51706, 0.53058, 0.55941, 0.61871, 0.75063, 1.0839, 1.9706", \
-                        "0.84620, 0.86304, 0.89639, 0.96071, 1.0972, 1.4335, 2.3196");
+                    values ("0.20165, 0.21408, 0.24132, 0.29908, 0.43035, 0.76457, 1.6546", \
+                        "0.20616, 0.21862, 0.24585, 0.30365, 0.43491, 0.76909, 1.6592", \
+                        "0.21882, 0.23125, 0.25851, 0.31629, 0.44758, 0.78178, 1.6718", \
+                        "0.25163, 0.26406, 0.29126, 0.34906, 0.48033, 0.81456, 1.7046", \
+                        "0.33110, 0.34345, 0.37060, 0.42843, 0.55987, 0.89412, 1.7842", \
+                        "0.50950, 0.52245, 0.55060, 0.60946, 0.74138, 1.0757, 1.9658", \
+                        "0.83226, 0.84821, 0.88039, 0.94388, 1.0804, 1.4180, 2.3076");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037953, 0.053815, 0.096889, 0.21342, 0.52515, 1.3578, 3.5811", \
-                        "0.038085, 0.053844, 0.096825, 0.21327, 0.52522, 1.3577, 3.5810", \
-                        "0.038069, 0.053859, 0.096871, 0.21345, 0.52522, 1.3578, 3.5811", \
-                        "0.038172, 0.053882, 0.096908, 0.21329, 0.52524, 1.3578, 3.5810", \
-                        "0.040176, 0.055528, 0.097671, 0.21343, 0.52526, 1.3577, 3.5812", \
-                        "0.045537, 0.059820, 0.10028, 0.21504, 0.52583, 1.3579, 3.5812", \
-                        "0.059859, 0.071910, 0.10809, 0.21749, 0.52749, 1.3589, 3.5814");
+                    values ("0.043967, 0.060815, 0.10690, 0.23131, 0.56413, 1.4529, 3.8261", \
+                        "0.043968, 0.060719, 0.10691, 0.23141, 0.56403, 1.4529, 3.8262", \
+                        "0.043980, 0.060820, 0.10691, 0.23128, 0.56417, 1.4528, 3.8263", \
+                        "0.044069, 0.060871, 0.10685, 0.23142, 0.56409, 1.4528, 3.8263", \
+                        "0.045950, 0.062352, 0.10766, 0.23145, 0.56418, 1.4530, 3.8263", \
+                        "0.050508, 0.065839, 0.10965, 0.23262, 0.56476, 1.4530, 3.8263", \
+                        "0.063302, 0.076773, 0.11619, 0.23463, 0.56601, 1.4540, 3.8261");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042298, 0.052122, 0.075667, 0.13341, 0.28799, 0.71965, 1.8894", \
-                        "0.042220, 0.052112, 0.075627, 0.13337, 0.28802, 0.71967, 1.8894", \
-                        "0.042302, 0.052121, 0.075653, 0.13342, 0.28801, 0.71967, 1.8894", \
-                        "0.042256, 0.052111, 0.075695, 0.13348, 0.28800, 0.71965, 1.8891", \
-                        "0.042370, 0.052224, 0.075848, 0.13356, 0.28800, 0.71960, 1.8893", \
-                        "0.046377, 0.055938, 0.078773, 0.13528, 0.28854, 0.71970, 1.8891", \
-                        "0.063582, 0.072928, 0.093731, 0.14736, 0.29751, 0.72347, 1.8894");
+                    values ("0.043846, 0.053473, 0.077085, 0.13529, 0.29136, 0.72695, 1.9071", \
+                        "0.043928, 0.053531, 0.077099, 0.13527, 0.29135, 0.72699, 1.9070", \
+                        "0.043771, 0.053533, 0.077064, 0.13528, 0.29135, 0.72702, 1.9072", \
+                        "0.043840, 0.053556, 0.077075, 0.13525, 0.29128, 0.72688, 1.9072", \
+                        "0.043917, 0.053730, 0.077218, 0.13534, 0.29129, 0.72697, 1.9068", \
+                        "0.047908, 0.057477, 0.080337, 0.13732, 0.29201, 0.72696, 1.9073", \
+                        "0.063876, 0.072965, 0.094142, 0.14821, 0.30058, 0.73108, 1.9071");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isohi_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0055036, 0.0066565, 0.0096130, 0.017307, 0.037694, 0.092071, 0.23713", \
-                        "0.0054944, 0.0066410, 0.0095992, 0.017302, 0.037692, 0.092082, 0.23718", \
-                        "0.0054192, 0.0065553, 0.0095118, 0.017244, 0.037634, 0.091990, 0.23705", \
-                        "0.0052249, 0.0063522, 0.0092972, 0.017035, 0.037465, 0.091841, 0.23691", \
-                        "0.0049799, 0.0060969, 0.0090343, 0.016767, 0.037226, 0.091641, 0.23672", \
-                        "0.0047864, 0.0058957, 0.0088156, 0.016540, 0.037007, 0.091450, 0.23657", \
-                        "0.0046788, 0.0057778, 0.0086895, 0.016397, 0.036858, 0.091326, 0.23650");
+                    values ("0.0050414, 0.0061655, 0.0090946, 0.016767, 0.037149, 0.091508, 0.23644", \
+                        "0.0050269, 0.0061513, 0.0090829, 0.016760, 0.037141, 0.091497, 0.23643", \
+                        "0.0049502, 0.0060696, 0.0090010, 0.016690, 0.037078, 0.091434, 0.23636", \
+                        "0.0047630, 0.0058759, 0.0088035, 0.016512, 0.036925, 0.091295, 0.23623", \
+                        "0.0045359, 0.0056409, 0.0085616, 0.016271, 0.036707, 0.091105, 0.23606", \
+                        "0.0043565, 0.0054555, 0.0083649, 0.016070, 0.036512, 0.090934, 0.23594", \
+                        "0.0042603, 0.0053528, 0.0082531, 0.015946, 0.036390, 0.090830, 0.23591");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0088247, 0.0078288, 0.0051131, -0.0023673, -0.022647, -0.076962, -0.22209", \
-                        "0.0087493, 0.0077609, 0.0050494, -0.0024380, -0.022705, -0.077042, -0.22217", \
-                        "0.0086555, 0.0076633, 0.0049490, -0.0025305, -0.022803, -0.077130, -0.22222", \
-                        "0.0085572, 0.0075643, 0.0048393, -0.0026365, -0.022903, -0.077225, -0.22236", \
-                        "0.0084618, 0.0074580, 0.0047192, -0.0027631, -0.023007, -0.077306, -0.22242", \
-                        "0.0083512, 0.0073390, 0.0045848, -0.0028973, -0.023117, -0.077387, -0.22249", \
-                        "0.0082816, 0.0072565, 0.0044857, -0.0030091, -0.023214, -0.077453, -0.22253");
+                    values ("0.0087800, 0.0077712, 0.0050116, -0.0025247, -0.022834, -0.077172, -0.22231", \
+                        "0.0087183, 0.0077105, 0.0049519, -0.0025826, -0.022892, -0.077231, -0.22237", \
+                        "0.0086320, 0.0076230, 0.0048651, -0.0026667, -0.022975, -0.077314, -0.22245", \
+                        "0.0085429, 0.0075311, 0.0047719, -0.0027572, -0.023062, -0.077399, -0.22254", \
+                        "0.0084533, 0.0074349, 0.0046649, -0.0028576, -0.023143, -0.077468, -0.22260", \
+                        "0.0083573, 0.0073302, 0.0045526, -0.0029651, -0.023227, -0.077529, -0.22265", \
+                        "0.0082935, 0.0072613, 0.0044729, -0.0030495, -0.023295, -0.077571, -0.22268");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isohi_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.095995, 0.10914, 0.14232, 0.22800, 0.45453, 1.0584, 2.6708", \
-                        "0.10190, 0.11504, 0.14826, 0.23397, 0.46050, 1.0644, 2.6768", \
-                        "0.11537, 0.12844, 0.16162, 0.24751, 0.47413, 1.0780, 2.6903", \
-                        "0.14653, 0.15952, 0.19261, 0.27860, 0.50561, 1.1097, 2.7220", \
-                        "0.20834, 0.22159, 0.25486, 0.34091, 0.56812, 1.1725, 2.7850", \
-                        "0.30887, 0.32296, 0.35686, 0.44324, 0.67083, 1.2753, 2.8879", \
-                        "0.46620, 0.48299, 0.51959, 0.60638, 0.83384, 1.4390, 3.0516");
+                    values ("0.097107, 0.11078, 0.14570, 0.23665, 0.47780, 1.1210, 2.8384", \
+                        "0.10300, 0.11668, 0.15160, 0.24263, 0.48379, 1.1270, 2.8443", \
+                        "0.11644, 0.13007, 0.16498, 0.25614, 0.49738, 1.1406, 2.8580", \
+                        "0.14750, 0.16106, 0.19593, 0.28728, 0.52876, 1.1721, 2.8895", \
+                        "0.20743, 0.22120, 0.25630, 0.34765, 0.58942, 1.2330, 2.9505", \
+                        "0.30464, 0.31906, 0.35462, 0.44624, 0.68840, 1.3321, 3.0497", \
+                        "0.45644, 0.47310, 0.51077, 0.60275, 0.84487, 1.4892, 3.2068");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20719, 0.22028, 0.24836, 0.30685, 0.43821, 0.77133, 1.6579", \
-                        "0.21162, 0.22471, 0.25279, 0.31130, 0.44266, 0.77577, 1.6623", \
-                        "0.22415, 0.23723, 0.26532, 0.32383, 0.45519, 0.78827, 1.6749", \
-                        "0.25690, 0.27000, 0.29803, 0.35653, 0.48789, 0.82099, 1.7076", \
-                        "0.33656, 0.34953, 0.37746, 0.43597, 0.56746, 0.90067, 1.7874", \
-                        "0.51706, 0.53058, 0.55941, 0.61871, 0.75063, 1.0839, 1.9706", \
-                        "0.84620, 0.86304, 0.89639, 0.96071, 1.0972, 1.4335, 2.3196");
+                    values ("0.20165, 0.21408, 0.24132, 0.29908, 0.43035, 0.76457, 1.6546", \
+                        "0.20616, 0.21862, 0.24585, 0.30365, 0.43491, 0.76909, 1.6592", \
+                        "0.21882, 0.23125, 0.25851, 0.31629, 0.44758, 0.78178, 1.6718", \
+                        "0.25163, 0.26406, 0.29126, 0.34906, 0.48033, 0.81456, 1.7046", \
+                        "0.33110, 0.34345, 0.37060, 0.42843, 0.55987, 0.89412, 1.7842", \
+                        "0.50950, 0.52245, 0.55060, 0.60946, 0.74138, 1.0757, 1.9658", \
+                        "0.83226, 0.84821, 0.88039, 0.94388, 1.0804, 1.4180, 2.3076");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037953, 0.053815, 0.096889, 0.21342, 0.52515, 1.3578, 3.5811", \
-                        "0.038085, 0.053844, 0.096825, 0.21327, 0.52522, 1.3577, 3.5810", \
-                        "0.038069, 0.053859, 0.096871, 0.21345, 0.52522, 1.3578, 3.5811", \
-                        "0.038172, 0.053882, 0.096908, 0.21329, 0.52524, 1.3578, 3.5810", \
-                        "0.040176, 0.055528, 0.097671, 0.21343, 0.52526, 1.3577, 3.5812", \
-                        "0.045537, 0.059820, 0.10028, 0.21504, 0.52583, 1.3579, 3.5812", \
-                        "0.059859, 0.071910, 0.10809, 0.21749, 0.52749, 1.3589, 3.5814");
+                    values ("0.043967, 0.060815, 0.10690, 0.23131, 0.56413, 1.4529, 3.8261", \
+                        "0.043968, 0.060719, 0.10691, 0.23141, 0.56403, 1.4529, 3.8262", \
+                        "0.043980, 0.060820, 0.10691, 0.23128, 0.56417, 1.4528, 3.8263", \
+                        "0.044069, 0.060871, 0.10685, 0.23142, 0.56409, 1.4528, 3.8263", \
+                        "0.045950, 0.062352, 0.10766, 0.23145, 0.56418, 1.4530, 3.8263", \
+                        "0.050508, 0.065839, 0.10965, 0.23262, 0.56476, 1.4530, 3.8263", \
+                        "0.063302, 0.076773, 0.11619, 0.23463, 0.56601, 1.4540, 3.8261");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042298, 0.052122, 0.075667, 0.13341, 0.28799, 0.71965, 1.8894", \
-                        "0.042220, 0.052112, 0.075627, 0.13337, 0.28802, 0.71967, 1.8894", \
-                        "0.042302, 0.052121, 0.075653, 0.13342, 0.28801, 0.71967, 1.8894", \
-                        "0.042256, 0.052111, 0.075695, 0.13348, 0.28800, 0.71965, 1.8891", \
-                        "0.042370, 0.052224, 0.075848, 0.13356, 0.28800, 0.71960, 1.8893", \
-                        "0.046377, 0.055938, 0.078773, 0.13528, 0.28854, 0.71970, 1.8891", \
-                        "0.063582, 0.072928, 0.093731, 0.14736, 0.29751, 0.72347, 1.8894");
+                    values ("0.043846, 0.053473, 0.077085, 0.13529, 0.29136, 0.72695, 1.9071", \
+                        "0.043928, 0.053531, 0.077099, 0.13527, 0.29135, 0.72699, 1.9070", \
+                        "0.043771, 0.053533, 0.077064, 0.13528, 0.29135, 0.72702, 1.9072", \
+                        "0.043840, 0.053556, 0.077075, 0.13525, 0.29128, 0.72688, 1.9072", \
+                        "0.043917, 0.053730, 0.077218, 0.13534, 0.29129, 0.72697, 1.9068", \
+                        "0.047908, 0.057477, 0.080337, 0.13732, 0.29201, 0.72696, 1.9073", \
+                        "0.063876, 0.072965, 0.094142, 0.14821, 0.30058, 0.73108, 1.9071");
                 }
             }
         }

@@ -92,9 +92,9 @@ library ("gatelabs__isohi_1__ss_125C_1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0019798;
-            rise_capacitance : 0.0019754;
-            fall_capacitance : 0.0019841;
+            capacitance : 0.0020225;
+            rise_capacitance : 0.0020175;
+            fall_capacitance : 0.0020274;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isohi_1__ss_125C_1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0018526;
-            rise_capacitance : 0.0018527;
-            fall_capacitance : 0.0018526;
+            capacitance : 0.0019995;
+            rise_capacitance : 0.0019995;
+            fall_capacitance : 0.0019995;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isohi_1__ss_125C_1v60") {
         pin ("X") {
             direction : "output";
             function : "(SLEEP|A)";
-            max_capacitance : 0.089104;
+            max_capacitance : 0.081125;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isohi_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10934, 0.12096, 0.14923, 0.22044, 0.40691, 0.90264, 2.2249", \
-                        "0.11447, 0.12609, 0.15435, 0.22560, 0.41208, 0.90778, 2.2301", \
-                        "0.12681, 0.13842, 0.16667, 0.23789, 0.42443, 0.92015, 2.2424", \
-                        "0.15609, 0.16758, 0.19576, 0.26700, 0.45371, 0.94951, 2.2719", \
-                        "0.21779, 0.22961, 0.25803, 0.32930, 0.51620, 1.0122, 2.3347", \
-                        "0.31345, 0.32656, 0.35636, 0.42842, 0.61586, 1.1119, 2.4345", \
-                        "0.44906, 0.46567, 0.49961, 0.57371, 0.76116, 1.2583, 2.5809");
+                    values ("0.10872, 0.12068, 0.15033, 0.22591, 0.42451, 0.95290, 2.3624", \
+                        "0.11387, 0.12585, 0.15549, 0.23109, 0.42973, 0.95805, 2.3676", \
+                        "0.12627, 0.13823, 0.16786, 0.24348, 0.44215, 0.97049, 2.3800", \
+                        "0.15566, 0.16752, 0.19707, 0.27273, 0.47149, 0.99994, 2.4095", \
+                        "0.21612, 0.22823, 0.25800, 0.33366, 0.53271, 1.0612, 2.4709", \
+                        "0.30935, 0.32255, 0.35343, 0.42972, 0.62915, 1.1578, 2.5676", \
+                        "0.44149, 0.45754, 0.49193, 0.56980, 0.76941, 1.2988, 2.7087");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20386, 0.21773, 0.24784, 0.31129, 0.45655, 0.82952, 1.8234", \
-                        "0.20890, 0.22275, 0.25286, 0.31633, 0.46160, 0.83456, 1.8284", \
-                        "0.22148, 0.23531, 0.26539, 0.32887, 0.47415, 0.84717, 1.8410", \
-                        "0.24939, 0.26320, 0.29323, 0.35669, 0.50202, 0.87503, 1.8689", \
-                        "0.30965, 0.32345, 0.35343, 0.41695, 0.56240, 0.93555, 1.9294", \
-                        "0.42508, 0.44024, 0.47266, 0.53927, 0.68658, 1.0599, 2.0538", \
-                        "0.60872, 0.62692, 0.66478, 0.73886, 0.89312, 1.2700, 2.2639");
+                    values ("0.19873, 0.21194, 0.24100, 0.30342, 0.44835, 0.82230, 1.8195", \
+                        "0.20408, 0.21727, 0.24636, 0.30881, 0.45374, 0.82769, 1.8249", \
+                        "0.21717, 0.23032, 0.25938, 0.32187, 0.46683, 0.84078, 1.8380", \
+                        "0.24554, 0.25873, 0.28781, 0.35031, 0.49531, 0.86928, 1.8665", \
+                        "0.30592, 0.31907, 0.34818, 0.41086, 0.55602, 0.93004, 1.9274", \
+                        "0.42004, 0.43457, 0.46612, 0.53195, 0.67904, 1.0533, 2.0506", \
+                        "0.59999, 0.61744, 0.65434, 0.72757, 0.88152, 1.2589, 2.2562");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036268, 0.049343, 0.084843, 0.18239, 0.44506, 1.1474, 3.0233", \
-                        "0.036245, 0.049239, 0.084828, 0.18240, 0.44509, 1.1473, 3.0233", \
-                        "0.036287, 0.049248, 0.084845, 0.18210, 0.44502, 1.1473, 3.0232", \
-                        "0.036377, 0.049292, 0.084792, 0.18221, 0.44487, 1.1474, 3.0233", \
-                        "0.038519, 0.051130, 0.085754, 0.18231, 0.44506, 1.1475, 3.0231", \
-                        "0.045762, 0.057162, 0.089897, 0.18435, 0.44592, 1.1475, 3.0234", \
-                        "0.061546, 0.072528, 0.10125, 0.18914, 0.44780, 1.1493, 3.0236");
+                    values ("0.041301, 0.055261, 0.093516, 0.19850, 0.48035, 1.2338, 3.2460", \
+                        "0.041308, 0.055249, 0.093564, 0.19852, 0.48034, 1.2338, 3.2461", \
+                        "0.041194, 0.055246, 0.093551, 0.19851, 0.48018, 1.2338, 3.2461", \
+                        "0.041217, 0.055245, 0.093524, 0.19852, 0.48026, 1.2336, 3.2462", \
+                        "0.043165, 0.056777, 0.094350, 0.19860, 0.48026, 1.2338, 3.2461", \
+                        "0.049438, 0.062023, 0.097793, 0.19990, 0.48106, 1.2338, 3.2463", \
+                        "0.063998, 0.075468, 0.10745, 0.20396, 0.48233, 1.2352, 3.2465");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043828, 0.054696, 0.080761, 0.14614, 0.32377, 0.81709, 2.1477", \
-                        "0.043878, 0.054720, 0.080846, 0.14623, 0.32378, 0.81710, 2.1479", \
-                        "0.043924, 0.054732, 0.080863, 0.14624, 0.32370, 0.81704, 2.1478", \
-                        "0.043917, 0.054744, 0.080898, 0.14624, 0.32369, 0.81712, 2.1478", \
-                        "0.044057, 0.054989, 0.081124, 0.14638, 0.32378, 0.81685, 2.1478", \
-                        "0.050898, 0.061916, 0.088069, 0.15205, 0.32601, 0.81727, 2.1480", \
-                        "0.065402, 0.077496, 0.10432, 0.16746, 0.33706, 0.82176, 2.1482");
+                    values ("0.046133, 0.056737, 0.082926, 0.14890, 0.32817, 0.82589, 2.1691", \
+                        "0.046135, 0.056731, 0.082881, 0.14892, 0.32814, 0.82614, 2.1692", \
+                        "0.046134, 0.056782, 0.082952, 0.14881, 0.32813, 0.82603, 2.1693", \
+                        "0.046052, 0.056737, 0.082969, 0.14886, 0.32803, 0.82608, 2.1695", \
+                        "0.046421, 0.057059, 0.083177, 0.14889, 0.32816, 0.82608, 2.1692", \
+                        "0.052907, 0.063867, 0.089978, 0.15456, 0.33042, 0.82617, 2.1690", \
+                        "0.067541, 0.079270, 0.10599, 0.16962, 0.34072, 0.83045, 2.1700");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isohi_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0068041, 0.0079502, 0.010920, 0.018650, 0.039078, 0.093486, 0.23863", \
-                        "0.0067193, 0.0078629, 0.010844, 0.018579, 0.039005, 0.093409, 0.23856", \
-                        "0.0066258, 0.0077656, 0.010735, 0.018472, 0.038905, 0.093306, 0.23845", \
-                        "0.0064567, 0.0075880, 0.010544, 0.018288, 0.038745, 0.093159, 0.23832", \
-                        "0.0062538, 0.0073723, 0.010315, 0.018067, 0.038545, 0.092990, 0.23815", \
-                        "0.0061880, 0.0072922, 0.010215, 0.017951, 0.038435, 0.092906, 0.23811", \
-                        "0.0064632, 0.0075489, 0.010451, 0.018161, 0.038630, 0.093129, 0.23836");
+                    values ("0.0064019, 0.0075284, 0.010473, 0.018178, 0.038595, 0.092991, 0.23807", \
+                        "0.0063347, 0.0074616, 0.010407, 0.018114, 0.038530, 0.092924, 0.23800", \
+                        "0.0062445, 0.0073691, 0.010312, 0.018023, 0.038441, 0.092836, 0.23791", \
+                        "0.0061021, 0.0072180, 0.010153, 0.017869, 0.038309, 0.092713, 0.23780", \
+                        "0.0059374, 0.0070450, 0.0099724, 0.017696, 0.038152, 0.092582, 0.23768", \
+                        "0.0058983, 0.0069970, 0.0099078, 0.017624, 0.038086, 0.092538, 0.23767", \
+                        "0.0061904, 0.0072740, 0.010166, 0.017860, 0.038313, 0.092783, 0.23796");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010764, 0.0097799, 0.0070850, -0.00035753, -0.020609, -0.074929, -0.22006", \
-                        "0.010692, 0.0096951, 0.0070127, -0.00043164, -0.020682, -0.075000, -0.22013", \
-                        "0.010583, 0.0095996, 0.0068910, -0.00053644, -0.020782, -0.075107, -0.22024", \
-                        "0.010469, 0.0094726, 0.0067872, -0.00067132, -0.020899, -0.075232, -0.22034", \
-                        "0.010358, 0.0093597, 0.0066458, -0.00080081, -0.021025, -0.075322, -0.22045", \
-                        "0.010262, 0.0092462, 0.0065068, -0.00094059, -0.021139, -0.075402, -0.22051", \
-                        "0.010261, 0.0092244, 0.0064473, -0.0010306, -0.021208, -0.075433, -0.22051");
+                    values ("0.010546, 0.0095361, 0.0067754, -0.00077692, -0.021116, -0.075475, -0.22062", \
+                        "0.010496, 0.0094860, 0.0067261, -0.00082444, -0.021161, -0.075520, -0.22067", \
+                        "0.010423, 0.0094137, 0.0066542, -0.00089356, -0.021229, -0.075587, -0.22074", \
+                        "0.010343, 0.0093312, 0.0065711, -0.00097129, -0.021300, -0.075657, -0.22081", \
+                        "0.010259, 0.0092416, 0.0064795, -0.0010452, -0.021352, -0.075700, -0.22084", \
+                        "0.010184, 0.0091575, 0.0063867, -0.0011226, -0.021395, -0.075719, -0.22086", \
+                        "0.010190, 0.0091473, 0.0063499, -0.0011674, -0.021410, -0.075699, -0.22082");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isohi_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10934, 0.12096, 0.14923, 0.22044, 0.40691, 0.90264, 2.2249", \
-                        "0.11447, 0.12609, 0.15435, 0.22560, 0.41208, 0.90778, 2.2301", \
-                        "0.12681, 0.13842, 0.16667, 0.23789, 0.42443, 0.92015, 2.2424", \
-                        "0.15609, 0.16758, 0.19576, 0.26700, 0.45371, 0.94951, 2.2719", \
-                        "0.21779, 0.22961, 0.25803, 0.32930, 0.51620, 1.0122, 2.3347", \
-                        "0.31345, 0.32656, 0.35636, 0.42842, 0.61586, 1.1119, 2.4345", \
-                        "0.44906, 0.46567, 0.49961, 0.57371, 0.76116, 1.2583, 2.5809");
+                    values ("0.10872, 0.12068, 0.15033, 0.22591, 0.42451, 0.95290, 2.3624", \
+                        "0.11387, 0.12585, 0.15549, 0.23109, 0.42973, 0.95805, 2.3676", \
+                        "0.12627, 0.13823, 0.16786, 0.24348, 0.44215, 0.97049, 2.3800", \
+                        "0.15566, 0.16752, 0.19707, 0.27273, 0.47149, 0.99994, 2.4095", \
+                        "0.21612, 0.22823, 0.25800, 0.33366, 0.53271, 1.0612, 2.4709", \
+                        "0.30935, 0.32255, 0.35343, 0.42972, 0.62915, 1.1578, 2.5676", \
+                        "0.44149, 0.45754, 0.49193, 0.56980, 0.76941, 1.2988, 2.7087");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20386, 0.21773, 0.24784, 0.31129, 0.45655, 0.82952, 1.8234", \
-                        "0.20890, 0.22275, 0.25286, 0.31633, 0.46160, 0.83456, 1.8284", \
-                        "0.22148, 0.23531, 0.26539, 0.32887, 0.47415, 0.84717, 1.8410", \
-                        "0.24939, 0.26320, 0.29323, 0.35669, 0.50202, 0.87503, 1.8689", \
-                        "0.30965, 0.32345, 0.35343, 0.41695, 0.56240, 0.93555, 1.9294", \
-                        "0.42508, 0.44024, 0.47266, 0.53927, 0.68658, 1.0599, 2.0538", \
-                        "0.60872, 0.62692, 0.66478, 0.73886, 0.89312, 1.2700, 2.2639");
+                    values ("0.19873, 0.21194, 0.24100, 0.30342, 0.44835, 0.82230, 1.8195", \
+                        "0.20408, 0.21727, 0.24636, 0.30881, 0.45374, 0.82769, 1.8249", \
+                        "0.21717, 0.23032, 0.25938, 0.32187, 0.46683, 0.84078, 1.8380", \
+                        "0.24554, 0.25873, 0.28781, 0.35031, 0.49531, 0.86928, 1.8665", \
+                        "0.30592, 0.31907, 0.34818, 0.41086, 0.55602, 0.93004, 1.9274", \
+                        "0.42004, 0.43457, 0.46612, 0.53195, 0.67904, 1.0533, 2.0506", \
+                        "0.59999, 0.61744, 0.65434, 0.72757, 0.88152, 1.2589, 2.2562");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036268, 0.049343, 0.084843, 0.18239, 0.44506, 1.1474, 3.0233", \
-                        "0.036245, 0.049239, 0.084828, 0.18240, 0.44509, 1.1473, 3.0233", \
-                        "0.036287, 0.049248, 0.084845, 0.18210, 0.44502, 1.1473, 3.0232", \
-                        "0.036377, 0.049292, 0.084792, 0.18221, 0.44487, 1.1474, 3.0233", \
-                        "0.038519, 0.051130, 0.085754, 0.18231, 0.44506, 1.1475, 3.0231", \
-                        "0.045762, 0.057162, 0.089897, 0.18435, 0.44592, 1.1475, 3.0234", \
-                        "0.061546, 0.072528, 0.10125, 0.18914, 0.44780, 1.1493, 3.0236");
+                    values ("0.041301, 0.055261, 0.093516, 0.19850, 0.48035, 1.2338, 3.2460", \
+                        "0.041308, 0.055249, 0.093564, 0.19852, 0.48034, 1.2338, 3.2461", \
+                        "0.041194, 0.055246, 0.093551, 0.19851, 0.48018, 1.2338, 3.2461", \
+                        "0.041217, 0.055245, 0.093524, 0.19852, 0.48026, 1.2336, 3.2462", \
+                        "0.043165, 0.056777, 0.094350, 0.19860, 0.48026, 1.2338, 3.2461", \
+                        "0.049438, 0.062023, 0.097793, 0.19990, 0.48106, 1.2338, 3.2463", \
+                        "0.063998, 0.075468, 0.10745, 0.20396, 0.48233, 1.2352, 3.2465");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043828, 0.054696, 0.080761, 0.14614, 0.32377, 0.81709, 2.1477", \
-                        "0.043878, 0.054720, 0.080846, 0.14623, 0.32378, 0.81710, 2.1479", \
-                        "0.043924, 0.054732, 0.080863, 0.14624, 0.32370, 0.81704, 2.1478", \
-                        "0.043917, 0.054744, 0.080898, 0.14624, 0.32369, 0.81712, 2.1478", \
-                        "0.044057, 0.054989, 0.081124, 0.14638, 0.32378, 0.81685, 2.1478", \
-                        "0.050898, 0.061916, 0.088069, 0.15205, 0.32601, 0.81727, 2.1480", \
-                        "0.065402, 0.077496, 0.10432, 0.16746, 0.33706, 0.82176, 2.1482");
+                    values ("0.046133, 0.056737, 0.082926, 0.14890, 0.32817, 0.82589, 2.1691", \
+                        "0.046135, 0.056731, 0.082881, 0.14892, 0.32814, 0.82614, 2.1692", \
+                        "0.046134, 0.056782, 0.082952, 0.14881, 0.32813, 0.82603, 2.1693", \
+                        "0.046052, 0.056737, 0.082969, 0.14886, 0.32803, 0.82608, 2.1695", \
+                        "0.046421, 0.057059, 0.083177, 0.14889, 0.32816, 0.82608, 2.1692", \
+                        "0.052907, 0.063867, 0.089978, 0.15456, 0.33042, 0.82617, 2.1690", \
+                        "0.067541, 0.079270, 0.10599, 0.16962, 0.34072, 0.83045, 2.1700");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isohi_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.095121, 0.10657, 0.13447, 0.20501, 0.39084, 0.88599, 2.2079", \
-                        "0.10055, 0.11203, 0.13994, 0.21054, 0.39633, 0.89149, 2.2134", \
-                        "0.11289, 0.12430, 0.15219, 0.22285, 0.40879, 0.90388, 2.2258", \
-                        "0.14160, 0.15294, 0.18077, 0.25158, 0.43777, 0.93305, 2.2549", \
-                        "0.19647, 0.20837, 0.23677, 0.30783, 0.49421, 0.98964, 2.3117", \
-                        "0.27826, 0.29180, 0.32199, 0.39390, 0.58095, 1.0765, 2.3986", \
-                        "0.38991, 0.40781, 0.44359, 0.51846, 0.70545, 1.2019, 2.5238");
+                    values ("0.095486, 0.10724, 0.13639, 0.21133, 0.40927, 0.93701, 2.3461", \
+                        "0.10089, 0.11262, 0.14186, 0.21681, 0.41473, 0.94249, 2.3515", \
+                        "0.11323, 0.12494, 0.15413, 0.22918, 0.42713, 0.95492, 2.3640", \
+                        "0.14180, 0.15345, 0.18268, 0.25782, 0.45606, 0.98387, 2.3929", \
+                        "0.19481, 0.20696, 0.23667, 0.31208, 0.51048, 1.0385, 2.4477", \
+                        "0.27352, 0.28704, 0.31821, 0.39430, 0.59337, 1.1215, 2.5308", \
+                        "0.38058, 0.39800, 0.43383, 0.51226, 0.71133, 1.2403, 2.6495");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17924, 0.19307, 0.22314, 0.28654, 0.43183, 0.80491, 1.7987", \
-                        "0.18297, 0.19678, 0.22686, 0.29030, 0.43560, 0.80862, 1.8025", \
-                        "0.19345, 0.20728, 0.23732, 0.30076, 0.44605, 0.81912, 1.8130", \
-                        "0.22080, 0.23463, 0.26460, 0.32802, 0.47341, 0.84649, 1.8403", \
-                        "0.28765, 0.30137, 0.33128, 0.39476, 0.54033, 0.91363, 1.9076", \
-                        "0.41374, 0.42871, 0.46071, 0.52729, 0.67521, 1.0486, 2.0426", \
-                        "0.60302, 0.62172, 0.65920, 0.73106, 0.88335, 1.2615, 2.2556");
+                    values ("0.17579, 0.18904, 0.21820, 0.28088, 0.42612, 0.80025, 1.7976", \
+                        "0.17954, 0.19279, 0.22197, 0.28467, 0.42991, 0.80401, 1.8014", \
+                        "0.19007, 0.20333, 0.23247, 0.29518, 0.44046, 0.81458, 1.8119", \
+                        "0.21746, 0.23065, 0.25979, 0.32252, 0.46786, 0.84202, 1.8394", \
+                        "0.28400, 0.29713, 0.32621, 0.38906, 0.53456, 0.90884, 1.9063", \
+                        "0.40656, 0.42087, 0.45203, 0.51796, 0.66610, 1.0406, 2.0379", \
+                        "0.59049, 0.60804, 0.64412, 0.71493, 0.86699, 1.2464, 2.2441");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035231, 0.048262, 0.083763, 0.18131, 0.44412, 1.1466, 3.0227", \
-                        "0.035313, 0.048293, 0.083673, 0.18152, 0.44429, 1.1467, 3.0225", \
-                        "0.035392, 0.048252, 0.083825, 0.18139, 0.44420, 1.1467, 3.0227", \
-                        "0.035436, 0.048486, 0.083912, 0.18148, 0.44431, 1.1467, 3.0226", \
-                        "0.038973, 0.051253, 0.085490, 0.18179, 0.44434, 1.1467, 3.0225", \
-                        "0.048057, 0.059229, 0.090748, 0.18442, 0.44525, 1.1468, 3.0227", \
-                        "0.067022, 0.077840, 0.10550, 0.19049, 0.44707, 1.1485, 3.0229");
+                    values ("0.040206, 0.054077, 0.092508, 0.19741, 0.47937, 1.2331, 3.2456", \
+                        "0.040115, 0.054027, 0.092487, 0.19739, 0.47954, 1.2331, 3.2455", \
+                        "0.040183, 0.054098, 0.092514, 0.19747, 0.47955, 1.2331, 3.2456", \
+                        "0.040298, 0.054247, 0.092471, 0.19741, 0.47944, 1.2330, 3.2455", \
+                        "0.043565, 0.056877, 0.094051, 0.19800, 0.47949, 1.2332, 3.2455", \
+                        "0.051504, 0.063732, 0.098444, 0.19987, 0.48056, 1.2332, 3.2454", \
+                        "0.069826, 0.080875, 0.11129, 0.20485, 0.48172, 1.2344, 3.2458");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043940, 0.054692, 0.080797, 0.14620, 0.32373, 0.81709, 2.1478", \
-                        "0.043910, 0.054712, 0.080856, 0.14624, 0.32378, 0.81712, 2.1478", \
-                        "0.043893, 0.054737, 0.080871, 0.14625, 0.32377, 0.81706, 2.1478", \
-                        "0.043936, 0.054768, 0.080957, 0.14631, 0.32377, 0.81712, 2.1479", \
-                        "0.044262, 0.055172, 0.081282, 0.14651, 0.32382, 0.81698, 2.1478", \
-                        "0.052460, 0.062880, 0.088635, 0.15309, 0.32697, 0.81715, 2.1477", \
-                        "0.072104, 0.082459, 0.10631, 0.16578, 0.33620, 0.82376, 2.1487");
+                    values ("0.046014, 0.056681, 0.082868, 0.14882, 0.32800, 0.82611, 2.1691", \
+                        "0.046034, 0.056743, 0.082869, 0.14881, 0.32797, 0.82607, 2.1694", \
+                        "0.045999, 0.056684, 0.082867, 0.14882, 0.32805, 0.82591, 2.1694", \
+                        "0.046059, 0.056739, 0.082870, 0.14883, 0.32792, 0.82602, 2.1694", \
+                        "0.046562, 0.057187, 0.083263, 0.14901, 0.32811, 0.82615, 2.1693", \
+                        "0.054035, 0.064515, 0.090126, 0.15558, 0.33159, 0.82633, 2.1695", \
+                        "0.072521, 0.082438, 0.10621, 0.16679, 0.33977, 0.83281, 2.1704");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isohi_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0056581, 0.0068151, 0.0097941, 0.017495, 0.037894, 0.092265, 0.23740", \
-                        "0.0056264, 0.0067702, 0.0097570, 0.017491, 0.037846, 0.092234, 0.23742", \
-                        "0.0055233, 0.0066650, 0.0096429, 0.017358, 0.037777, 0.092135, 0.23725", \
-                        "0.0052862, 0.0064223, 0.0093824, 0.017132, 0.037568, 0.091951, 0.23707", \
-                        "0.0050578, 0.0061769, 0.0091254, 0.016872, 0.037340, 0.091756, 0.23689", \
-                        "0.0050073, 0.0061122, 0.0090384, 0.016775, 0.037252, 0.091703, 0.23687", \
-                        "0.0053436, 0.0064296, 0.0093294, 0.017043, 0.037507, 0.091985, 0.23719");
+                    values ("0.0051983, 0.0063321, 0.0092738, 0.016958, 0.037345, 0.091710, 0.23676", \
+                        "0.0051680, 0.0063024, 0.0092473, 0.016933, 0.037320, 0.091682, 0.23673", \
+                        "0.0050612, 0.0061907, 0.0091343, 0.016831, 0.037224, 0.091586, 0.23663", \
+                        "0.0048395, 0.0059601, 0.0088998, 0.016615, 0.037038, 0.091414, 0.23646", \
+                        "0.0046258, 0.0057362, 0.0086662, 0.016390, 0.036833, 0.091234, 0.23631", \
+                        "0.0045910, 0.0056914, 0.0086021, 0.016319, 0.036772, 0.091202, 0.23630", \
+                        "0.0049357, 0.0060163, 0.0089101, 0.016603, 0.037047, 0.091503, 0.23666");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091155, 0.0081299, 0.0054252, -0.0020255, -0.022273, -0.076587, -0.22171", \
-                        "0.0090399, 0.0080543, 0.0053536, -0.0020980, -0.022345, -0.076656, -0.22182", \
-                        "0.0089300, 0.0079322, 0.0052540, -0.0022090, -0.022456, -0.076789, -0.22184", \
-                        "0.0088152, 0.0078233, 0.0051139, -0.0023332, -0.022577, -0.076875, -0.22202", \
-                        "0.0087195, 0.0077152, 0.0049826, -0.0024670, -0.022681, -0.076955, -0.22206", \
-                        "0.0087478, 0.0077218, 0.0049598, -0.0025076, -0.022694, -0.076934, -0.22201", \
-                        "0.0090903, 0.0080427, 0.0052455, -0.0022546, -0.022440, -0.076649, -0.22171");
+                    values ("0.0090751, 0.0080715, 0.0053236, -0.0021929, -0.022485, -0.076816, -0.22195", \
+                        "0.0090086, 0.0080031, 0.0052564, -0.0022577, -0.022551, -0.076881, -0.22202", \
+                        "0.0089092, 0.0079022, 0.0051570, -0.0023548, -0.022646, -0.076976, -0.22211", \
+                        "0.0088043, 0.0077940, 0.0050450, -0.0024639, -0.022747, -0.077073, -0.22221", \
+                        "0.0087193, 0.0076994, 0.0049363, -0.0025668, -0.022824, -0.077131, -0.22225", \
+                        "0.0087601, 0.0077245, 0.0049419, -0.0025661, -0.022806, -0.077089, -0.22219", \
+                        "0.0091099, 0.0080593, 0.0052494, -0.0022810, -0.022517, -0.076779, -0.22188");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isohi_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.095121, 0.10657, 0.13447, 0.20501, 0.39084, 0.88599, 2.2079", \
-                        "0.10055, 0.11203, 0.13994, 0.21054, 0.39633, 0.89149, 2.2134", \
-                        "0.11289, 0.12430, 0.15219, 0.22285, 0.40879, 0.90388, 2.2258", \
-                        "0.14160, 0.15294, 0.18077, 0.25158, 0.43777, 0.93305, 2.2549", \
-                        "0.19647, 0.20837, 0.23677, 0.30783, 0.49421, 0.98964, 2.3117", \
-                        "0.27826, 0.29180, 0.32199, 0.39390, 0.58095, 1.0765, 2.3986", \
-                        "0.38991, 0.40781, 0.44359, 0.51846, 0.70545, 1.2019, 2.5238");
+                    values ("0.095486, 0.10724, 0.13639, 0.21133, 0.40927, 0.93701, 2.3461", \
+                        "0.10089, 0.11262, 0.14186, 0.21681, 0.41473, 0.94249, 2.3515", \
+                        "0.11323, 0.12494, 0.15413, 0.22918, 0.42713, 0.95492, 2.3640", \
+                        "0.14180, 0.15345, 0.18268, 0.25782, 0.45606, 0.98387, 2.3929", \
+                        "0.19481, 0.20696, 0.23667, 0.31208, 0.51048, 1.0385, 2.4477", \
+                        "0.27352, 0.28704, 0.31821, 0.39430, 0.59337, 1.1215, 2.5308", \
+                        "0.38058, 0.39800, 0.43383, 0.51226, 0.71133, 1.2403, 2.6495");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17924, 0.19307, 0.22314, 0.28654, 0.43183, 0.80491, 1.7987", \
-                        "0.18297, 0.19678, 0.22686, 0.29030, 0.43560, 0.80862, 1.8025", \
-                        "0.19345, 0.20728, 0.23732, 0.30076, 0.44605, 0.81912, 1.8130", \
-                        "0.22080, 0.23463, 0.26460, 0.32802, 0.47341, 0.84649, 1.8403", \
-                        "0.28765, 0.30137, 0.33128, 0.39476, 0.54033, 0.91363, 1.9076", \
-                        "0.41374, 0.42871, 0.46071, 0.52729, 0.67521, 1.0486, 2.0426", \
-                        "0.60302, 0.62172, 0.65920, 0.73106, 0.88335, 1.2615, 2.2556");
+                    values ("0.17579, 0.18904, 0.21820, 0.28088, 0.42612, 0.80025, 1.7976", \
+                        "0.17954, 0.19279, 0.22197, 0.28467, 0.42991, 0.80401, 1.8014", \
+                        "0.19007, 0.20333, 0.23247, 0.29518, 0.44046, 0.81458, 1.8119", \
+                        "0.21746, 0.23065, 0.25979, 0.32252, 0.46786, 0.84202, 1.8394", \
+                        "0.28400, 0.29713, 0.32621, 0.38906, 0.53456, 0.90884, 1.9063", \
+                        "0.40656, 0.42087, 0.45203, 0.51796, 0.66610, 1.0406, 2.0379", \
+                        "0.59049, 0.60804, 0.64412, 0.71493, 0.86699, 1.2464, 2.2441");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035231, 0.048262, 0.083763, 0.18131, 0.44412, 1.1466, 3.0227", \
-                        "0.035313, 0.048293, 0.083673, 0.18152, 0.44429, 1.1467, 3.0225", \
-                        "0.035392, 0.048252, 0.083825, 0.18139, 0.44420, 1.1467, 3.0227", \
-                        "0.035436, 0.048486, 0.083912, 0.18148, 0.44431, 1.1467, 3.0226", \
-                        "0.038973, 0.051253, 0.085490, 0.18179, 0.44434, 1.1467, 3.0225", \
-                        "0.048057, 0.059229, 0.090748, 0.18442, 0.44525, 1.1468, 3.0227", \
-                        "0.067022, 0.077840, 0.10550, 0.19049, 0.44707, 1.1485, 3.0229");
+                    values ("0.040206, 0.054077, 0.092508, 0.19741, 0.47937, 1.2331, 3.2456", \
+                        "0.040115, 0.054027, 0.092487, 0.19739, 0.47954, 1.2331, 3.2455", \
+                        "0.040183, 0.054098, 0.092514, 0.19747, 0.47955, 1.2331, 3.2456", \
+                        "0.040298, 0.054247, 0.092471, 0.19741, 0.47944, 1.2330, 3.2455", \
+                        "0.043565, 0.056877, 0.094051, 0.19800, 0.47949, 1.2332, 3.2455", \
+                        "0.051504, 0.063732, 0.098444, 0.19987, 0.48056, 1.2332, 3.2454", \
+                        "0.069826, 0.080875, 0.11129, 0.20485, 0.48172, 1.2344, 3.2458");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043940, 0.054692, 0.080797, 0.14620, 0.32373, 0.81709, 2.1478", \
-                        "0.043910, 0.054712, 0.080856, 0.14624, 0.32378, 0.81712, 2.1478", \
-                        "0.043893, 0.054737, 0.080871, 0.14625, 0.32377, 0.81706, 2.1478", \
-                        "0.043936, 0.054768, 0.080957, 0.14631, 0.32377, 0.81712, 2.1479", \
-                        "0.044262, 0.055172, 0.081282, 0.14651, 0.32382, 0.81698, 2.1478", \
-                        "0.052460, 0.062880, 0.088635, 0.15309, 0.32697, 0.81715, 2.1477", \
-                        "0.072104, 0.082459, 0.10631, 0.16578, 0.33620, 0.82376, 2.1487");
+                    values ("0.046014, 0.056681, 0.082868, 0.14882, 0.32800, 0.82611, 2.1691", \
+                        "0.046034, 0.056743, 0.082869, 0.14881, 0.32797, 0.82607, 2.1694", \
+                        "0.045999, 0.056684, 0.082867, 0.14882, 0.32805, 0.82591, 2.1694", \
+                        "0.046059, 0.056739, 0.082870, 0.14883, 0.32792, 0.82602, 2.1694", \
+                        "0.046562, 0.057187, 0.083263, 0.14901, 0.32811, 0.82615, 2.1693", \
+                        "0.054035, 0.064515, 0.090126, 0.15558, 0.33159, 0.82633, 2.1695", \
+                        "0.072521, 0.082438, 0.10621, 0.16679, 0.33977, 0.83281, 2.1704");
                 }
             }
         }

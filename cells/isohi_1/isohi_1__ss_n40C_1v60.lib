@@ -51,7 +51,7 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
     }
     cell ("gatelabs__isohi_1") {
         area : 12.512;
-        cell_leakage_power : 0.0068419;
+        cell_leakage_power : 0.0068420;
         leakage_power () {
             value : 0.0081467;
             when : "!A&!SLEEP";
@@ -61,11 +61,11 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.0080479;
+            value : 0.0080480;
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0055865;
+            value : 0.0055866;
             when : "A&SLEEP";
         }
         pg_pin ("VPWR") {
@@ -92,9 +92,9 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0018441;
-            rise_capacitance : 0.0018403;
-            fall_capacitance : 0.0018479;
+            capacitance : 0.0018866;
+            rise_capacitance : 0.0018817;
+            fall_capacitance : 0.0018914;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0017300;
-            rise_capacitance : 0.0017286;
-            fall_capacitance : 0.0017314;
+            capacitance : 0.0018764;
+            rise_capacitance : 0.0018768;
+            fall_capacitance : 0.0018760;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
         pin ("X") {
             direction : "output";
             function : "(SLEEP|A)";
-            max_capacitance : 0.063578;
+            max_capacitance : 0.058273;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10583, 0.12114, 0.16053, 0.26310, 0.53401, 1.2554, 3.1807", \
-                        "0.11185, 0.12716, 0.16658, 0.26919, 0.54011, 1.2615, 3.1868", \
-                        "0.12594, 0.14123, 0.18066, 0.28330, 0.55427, 1.2757, 3.2010", \
-                        "0.15895, 0.17410, 0.21340, 0.31609, 0.58733, 1.3089, 3.2343", \
-                        "0.22886, 0.24407, 0.28322, 0.38591, 0.65739, 1.3793, 3.3048", \
-                        "0.34977, 0.36527, 0.40463, 0.50762, 0.77916, 1.5013, 3.4269", \
-                        "0.55758, 0.57413, 0.61412, 0.71683, 0.98863, 1.7111, 3.6368");
+                    values ("0.10711, 0.12315, 0.16483, 0.27374, 0.56200, 1.3301, 3.3801", \
+                        "0.11317, 0.12922, 0.17087, 0.27978, 0.56806, 1.3361, 3.3861", \
+                        "0.12730, 0.14328, 0.18492, 0.29391, 0.58223, 1.3503, 3.4003", \
+                        "0.16024, 0.17620, 0.21777, 0.32682, 0.61539, 1.3836, 3.4336", \
+                        "0.22865, 0.24461, 0.28613, 0.39510, 0.68388, 1.4524, 3.5024", \
+                        "0.34673, 0.36289, 0.40447, 0.51376, 0.80260, 1.5712, 3.6215", \
+                        "0.54972, 0.56668, 0.60875, 0.71781, 1.0069, 1.7758, 3.8262");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26663, 0.27921, 0.30592, 0.36086, 0.48179, 0.78438, 1.5887", \
-                        "0.27247, 0.28506, 0.31175, 0.36672, 0.48766, 0.79026, 1.5946", \
-                        "0.28809, 0.30064, 0.32734, 0.38231, 0.50327, 0.80586, 1.6102", \
-                        "0.32748, 0.34003, 0.36667, 0.42165, 0.54261, 0.84519, 1.6495", \
-                        "0.41670, 0.42921, 0.45586, 0.51078, 0.63175, 0.93442, 1.7387", \
-                        "0.61749, 0.62998, 0.65661, 0.71161, 0.83276, 1.1355, 1.9398", \
-                        "1.0469, 1.0608, 1.0898, 1.1482, 1.2723, 1.5755, 2.3798");
+                    values ("0.25519, 0.26708, 0.29276, 0.34679, 0.46748, 0.77110, 1.5788", \
+                        "0.26165, 0.27353, 0.29924, 0.35327, 0.47400, 0.77763, 1.5853", \
+                        "0.27807, 0.28993, 0.31563, 0.36968, 0.49040, 0.79403, 1.6017", \
+                        "0.31810, 0.32991, 0.35563, 0.40972, 0.53044, 0.83408, 1.6418", \
+                        "0.40773, 0.41953, 0.44521, 0.49931, 0.62008, 0.92375, 1.7315", \
+                        "0.60835, 0.62015, 0.64592, 0.70017, 0.82108, 1.1247, 1.9325", \
+                        "1.0346, 1.0478, 1.0760, 1.1338, 1.2577, 1.5621, 2.3697");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043169, 0.062092, 0.11336, 0.25081, 0.61808, 1.5986, 4.2173", \
-                        "0.043167, 0.062089, 0.11337, 0.25081, 0.61801, 1.5987, 4.2174", \
-                        "0.043061, 0.062083, 0.11338, 0.25089, 0.61807, 1.5986, 4.2173", \
-                        "0.043128, 0.062099, 0.11327, 0.25085, 0.61799, 1.5987, 4.2173", \
-                        "0.043974, 0.062687, 0.11351, 0.25077, 0.61803, 1.5986, 4.2174", \
-                        "0.046633, 0.064728, 0.11497, 0.25177, 0.61837, 1.5987, 4.2174", \
-                        "0.053830, 0.070311, 0.11793, 0.25292, 0.62004, 1.5994, 4.2173");
+                    values ("0.050137, 0.070400, 0.12490, 0.27115, 0.66199, 1.7056, 4.4925", \
+                        "0.050148, 0.070309, 0.12501, 0.27127, 0.66204, 1.7056, 4.4926", \
+                        "0.050098, 0.070382, 0.12491, 0.27127, 0.66201, 1.7056, 4.4925", \
+                        "0.050175, 0.070287, 0.12487, 0.27127, 0.66205, 1.7056, 4.4925", \
+                        "0.050906, 0.070856, 0.12513, 0.27120, 0.66198, 1.7055, 4.4925", \
+                        "0.053037, 0.072442, 0.12618, 0.27204, 0.66217, 1.7057, 4.4925", \
+                        "0.059079, 0.077070, 0.12845, 0.27286, 0.66330, 1.7061, 4.4925");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041915, 0.050996, 0.072628, 0.12480, 0.26250, 0.64857, 1.6999", \
-                        "0.041967, 0.051018, 0.072630, 0.12482, 0.26250, 0.64856, 1.6999", \
-                        "0.041944, 0.051042, 0.072635, 0.12478, 0.26252, 0.64858, 1.6999", \
-                        "0.041944, 0.051002, 0.072641, 0.12480, 0.26252, 0.64855, 1.6999", \
-                        "0.042050, 0.051005, 0.072648, 0.12484, 0.26253, 0.64858, 1.6998", \
-                        "0.042202, 0.051244, 0.072865, 0.12493, 0.26252, 0.64851, 1.6998", \
-                        "0.049333, 0.058658, 0.080338, 0.13195, 0.26683, 0.64933, 1.6999");
+                    values ("0.043045, 0.051950, 0.073570, 0.12616, 0.26509, 0.65457, 1.7145", \
+                        "0.043042, 0.051953, 0.073520, 0.12611, 0.26508, 0.65456, 1.7147", \
+                        "0.043044, 0.051957, 0.073575, 0.12615, 0.26509, 0.65452, 1.7147", \
+                        "0.043046, 0.051892, 0.073559, 0.12612, 0.26509, 0.65455, 1.7148", \
+                        "0.043085, 0.051970, 0.073557, 0.12615, 0.26507, 0.65457, 1.7147", \
+                        "0.043314, 0.052162, 0.073740, 0.12621, 0.26508, 0.65449, 1.7148", \
+                        "0.050248, 0.059454, 0.081179, 0.13321, 0.26937, 0.65538, 1.7148");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0061697, 0.0073043, 0.010248, 0.017941, 0.038363, 0.092743, 0.23773", \
-                        "0.0061299, 0.0072575, 0.010203, 0.017893, 0.038322, 0.092711, 0.23769", \
-                        "0.0060724, 0.0071987, 0.010131, 0.017859, 0.038276, 0.092657, 0.23763", \
-                        "0.0059566, 0.0070742, 0.010006, 0.017723, 0.038171, 0.092574, 0.23755", \
-                        "0.0058028, 0.0069098, 0.0098333, 0.017553, 0.038013, 0.092446, 0.23745", \
-                        "0.0056465, 0.0067472, 0.0096585, 0.017368, 0.037837, 0.092290, 0.23734", \
-                        "0.0055223, 0.0066186, 0.0095219, 0.017218, 0.037670, 0.092143, 0.23727");
+                    values ("0.0057464, 0.0068594, 0.0097837, 0.017466, 0.037866, 0.092244, 0.23694", \
+                        "0.0057095, 0.0068225, 0.0097474, 0.017431, 0.037831, 0.092209, 0.23691", \
+                        "0.0056568, 0.0067658, 0.0096873, 0.017376, 0.037782, 0.092161, 0.23686", \
+                        "0.0055612, 0.0066640, 0.0095790, 0.017276, 0.037701, 0.092090, 0.23680", \
+                        "0.0054322, 0.0065291, 0.0094376, 0.017137, 0.037578, 0.091986, 0.23673", \
+                        "0.0053043, 0.0063966, 0.0092961, 0.016986, 0.037435, 0.091865, 0.23667", \
+                        "0.0052022, 0.0062928, 0.0091844, 0.016869, 0.037303, 0.091750, 0.23669");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0098597, 0.0088508, 0.0061345, -0.0013651, -0.021682, -0.075983, -0.22116", \
-                        "0.0097782, 0.0087768, 0.0060442, -0.0014547, -0.021746, -0.076087, -0.22123", \
-                        "0.0096733, 0.0086776, 0.0059444, -0.0015479, -0.021845, -0.076164, -0.22129", \
-                        "0.0095850, 0.0085824, 0.0058505, -0.0016464, -0.021936, -0.076273, -0.22140", \
-                        "0.0095209, 0.0085168, 0.0057749, -0.0017262, -0.022008, -0.076344, -0.22146", \
-                        "0.0094470, 0.0084337, 0.0056811, -0.0018125, -0.022071, -0.076390, -0.22153", \
-                        "0.0093689, 0.0083473, 0.0055777, -0.0019190, -0.022153, -0.076441, -0.22157");
+                    values ("0.0096040, 0.0085837, 0.0058013, -0.0017778, -0.022131, -0.076499, -0.22165", \
+                        "0.0095555, 0.0085348, 0.0057523, -0.0018247, -0.022176, -0.076543, -0.22170", \
+                        "0.0094909, 0.0084692, 0.0056867, -0.0018885, -0.022238, -0.076603, -0.22176", \
+                        "0.0094290, 0.0084058, 0.0056223, -0.0019461, -0.022293, -0.076659, -0.22181", \
+                        "0.0093819, 0.0083572, 0.0055717, -0.0019928, -0.022332, -0.076695, -0.22185", \
+                        "0.0093239, 0.0082963, 0.0055117, -0.0020351, -0.022352, -0.076706, -0.22186", \
+                        "0.0092606, 0.0082304, 0.0054391, -0.0020968, -0.022385, -0.076715, -0.22187");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10583, 0.12114, 0.16053, 0.26310, 0.53401, 1.2554, 3.1807", \
-                        "0.11185, 0.12716, 0.16658, 0.26919, 0.54011, 1.2615, 3.1868", \
-                        "0.12594, 0.14123, 0.18066, 0.28330, 0.55427, 1.2757, 3.2010", \
-                        "0.15895, 0.17410, 0.21340, 0.31609, 0.58733, 1.3089, 3.2343", \
-                        "0.22886, 0.24407, 0.28322, 0.38591, 0.65739, 1.3793, 3.3048", \
-                        "0.34977, 0.36527, 0.40463, 0.50762, 0.77916, 1.5013, 3.4269", \
-                        "0.55758, 0.57413, 0.61412, 0.71683, 0.98863, 1.7111, 3.6368");
+                    values ("0.10711, 0.12315, 0.16483, 0.27374, 0.56200, 1.3301, 3.3801", \
+                        "0.11317, 0.12922, 0.17087, 0.27978, 0.56806, 1.3361, 3.3861", \
+                        "0.12730, 0.14328, 0.18492, 0.29391, 0.58223, 1.3503, 3.4003", \
+                        "0.16024, 0.17620, 0.21777, 0.32682, 0.61539, 1.3836, 3.4336", \
+                        "0.22865, 0.24461, 0.28613, 0.39510, 0.68388, 1.4524, 3.5024", \
+                        "0.34673, 0.36289, 0.40447, 0.51376, 0.80260, 1.5712, 3.6215", \
+                        "0.54972, 0.56668, 0.60875, 0.71781, 1.0069, 1.7758, 3.8262");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26663, 0.27921, 0.30592, 0.36086, 0.48179, 0.78438, 1.5887", \
-                        "0.27247, 0.28506, 0.31175, 0.36672, 0.48766, 0.79026, 1.5946", \
-                        "0.28809, 0.30064, 0.32734, 0.38231, 0.50327, 0.80586, 1.6102", \
-                        "0.32748, 0.34003, 0.36667, 0.42165, 0.54261, 0.84519, 1.6495", \
-                        "0.41670, 0.42921, 0.45586, 0.51078, 0.63175, 0.93442, 1.7387", \
-                        "0.61749, 0.62998, 0.65661, 0.71161, 0.83276, 1.1355, 1.9398", \
-                        "1.0469, 1.0608, 1.0898, 1.1482, 1.2723, 1.5755, 2.3798");
+                    values ("0.25519, 0.26708, 0.29276, 0.34679, 0.46748, 0.77110, 1.5788", \
+                        "0.26165, 0.27353, 0.29924, 0.35327, 0.47400, 0.77763, 1.5853", \
+                        "0.27807, 0.28993, 0.31563, 0.36968, 0.49040, 0.79403, 1.6017", \
+                        "0.31810, 0.32991, 0.35563, 0.40972, 0.53044, 0.83408, 1.6418", \
+                        "0.40773, 0.41953, 0.44521, 0.49931, 0.62008, 0.92375, 1.7315", \
+                        "0.60835, 0.62015, 0.64592, 0.70017, 0.82108, 1.1247, 1.9325", \
+                        "1.0346, 1.0478, 1.0760, 1.1338, 1.2577, 1.5621, 2.3697");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043169, 0.062092, 0.11336, 0.25081, 0.61808, 1.5986, 4.2173", \
-                        "0.043167, 0.062089, 0.11337, 0.25081, 0.61801, 1.5987, 4.2174", \
-                        "0.043061, 0.062083, 0.11338, 0.25089, 0.61807, 1.5986, 4.2173", \
-                        "0.043128, 0.062099, 0.11327, 0.25085, 0.61799, 1.5987, 4.2173", \
-                        "0.043974, 0.062687, 0.11351, 0.25077, 0.61803, 1.5986, 4.2174", \
-                        "0.046633, 0.064728, 0.11497, 0.25177, 0.61837, 1.5987, 4.2174", \
-                        "0.053830, 0.070311, 0.11793, 0.25292, 0.62004, 1.5994, 4.2173");
+                    values ("0.050137, 0.070400, 0.12490, 0.27115, 0.66199, 1.7056, 4.4925", \
+                        "0.050148, 0.070309, 0.12501, 0.27127, 0.66204, 1.7056, 4.4926", \
+                        "0.050098, 0.070382, 0.12491, 0.27127, 0.66201, 1.7056, 4.4925", \
+                        "0.050175, 0.070287, 0.12487, 0.27127, 0.66205, 1.7056, 4.4925", \
+                        "0.050906, 0.070856, 0.12513, 0.27120, 0.66198, 1.7055, 4.4925", \
+                        "0.053037, 0.072442, 0.12618, 0.27204, 0.66217, 1.7057, 4.4925", \
+                        "0.059079, 0.077070, 0.12845, 0.27286, 0.66330, 1.7061, 4.4925");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041915, 0.050996, 0.072628, 0.12480, 0.26250, 0.64857, 1.6999", \
-                        "0.041967, 0.051018, 0.072630, 0.12482, 0.26250, 0.64856, 1.6999", \
-                        "0.041944, 0.051042, 0.072635, 0.12478, 0.26252, 0.64858, 1.6999", \
-                        "0.041944, 0.051002, 0.072641, 0.12480, 0.26252, 0.64855, 1.6999", \
-                        "0.042050, 0.051005, 0.072648, 0.12484, 0.26253, 0.64858, 1.6998", \
-                        "0.042202, 0.051244, 0.072865, 0.12493, 0.26252, 0.64851, 1.6998", \
-                        "0.049333, 0.058658, 0.080338, 0.13195, 0.26683, 0.64933, 1.6999");
+                    values ("0.043045, 0.051950, 0.073570, 0.12616, 0.26509, 0.65457, 1.7145", \
+                        "0.043042, 0.051953, 0.073520, 0.12611, 0.26508, 0.65456, 1.7147", \
+                        "0.043044, 0.051957, 0.073575, 0.12615, 0.26509, 0.65452, 1.7147", \
+                        "0.043046, 0.051892, 0.073559, 0.12612, 0.26509, 0.65455, 1.7148", \
+                        "0.043085, 0.051970, 0.073557, 0.12615, 0.26507, 0.65457, 1.7147", \
+                        "0.043314, 0.052162, 0.073740, 0.12621, 0.26508, 0.65449, 1.7148", \
+                        "0.050248, 0.059454, 0.081179, 0.13321, 0.26937, 0.65538, 1.7148");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097394, 0.11270, 0.15200, 0.25412, 0.52452, 1.2455, 3.1705", \
-                        "0.10359, 0.11891, 0.15825, 0.26045, 0.53085, 1.2518, 3.1767", \
-                        "0.11777, 0.13299, 0.17227, 0.27459, 0.54517, 1.2662, 3.1911", \
-                        "0.15055, 0.16560, 0.20480, 0.30728, 0.57829, 1.2994, 3.2244", \
-                        "0.21661, 0.23178, 0.27090, 0.37342, 0.64463, 1.3662, 3.2913", \
-                        "0.33019, 0.34570, 0.38497, 0.48764, 0.75900, 1.4808, 3.4062", \
-                        "0.52560, 0.54241, 0.58252, 0.68494, 0.95632, 1.6784, 3.6039");
+                    values ("0.099463, 0.11540, 0.15686, 0.26529, 0.55305, 1.3207, 3.3703", \
+                        "0.10562, 0.12161, 0.16309, 0.27158, 0.55935, 1.3269, 3.3765", \
+                        "0.11974, 0.13569, 0.17713, 0.28576, 0.57368, 1.3413, 3.3908", \
+                        "0.15245, 0.16827, 0.20962, 0.31851, 0.60674, 1.3745, 3.4241", \
+                        "0.21672, 0.23261, 0.27404, 0.38281, 0.67131, 1.4394, 3.4891", \
+                        "0.32708, 0.34319, 0.38466, 0.49378, 0.78242, 1.5507, 3.6006", \
+                        "0.51697, 0.53415, 0.57622, 0.68493, 0.97376, 1.7425, 3.7924");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23817, 0.25074, 0.27740, 0.33230, 0.45327, 0.75596, 1.5603", \
-                        "0.24288, 0.25542, 0.28211, 0.33703, 0.45800, 0.76066, 1.5650", \
-                        "0.25672, 0.26925, 0.29592, 0.35084, 0.47180, 0.77448, 1.5788", \
-                        "0.29324, 0.30579, 0.33238, 0.38733, 0.50832, 0.81096, 1.6153", \
-                        "0.38188, 0.39437, 0.42094, 0.47585, 0.59687, 0.89962, 1.7040", \
-                        "0.58976, 0.60224, 0.62880, 0.68380, 0.80496, 1.1077, 1.9120", \
-                        "1.0252, 1.0401, 1.0701, 1.1287, 1.2531, 1.5566, 2.3605");
+                    values ("0.23047, 0.24235, 0.26812, 0.32227, 0.44312, 0.74689, 1.5547", \
+                        "0.23534, 0.24719, 0.27300, 0.32717, 0.44804, 0.75183, 1.5595", \
+                        "0.24932, 0.26118, 0.28698, 0.34117, 0.46203, 0.76582, 1.5735", \
+                        "0.28594, 0.29780, 0.32356, 0.37778, 0.49869, 0.80243, 1.6101", \
+                        "0.37451, 0.38630, 0.41204, 0.46625, 0.58718, 0.89098, 1.6988", \
+                        "0.58195, 0.59374, 0.61949, 0.67380, 0.79483, 1.0986, 1.9064", \
+                        "1.0115, 1.0256, 1.0546, 1.1124, 1.2369, 1.5418, 2.3492");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042515, 0.061534, 0.11279, 0.25030, 0.61743, 1.5982, 4.2169", \
-                        "0.042556, 0.061565, 0.11277, 0.25029, 0.61750, 1.5981, 4.2169", \
-                        "0.042587, 0.061553, 0.11278, 0.25019, 0.61753, 1.5982, 4.2168", \
-                        "0.042645, 0.061527, 0.11277, 0.25022, 0.61757, 1.5982, 4.2169", \
-                        "0.043878, 0.062499, 0.11321, 0.25022, 0.61757, 1.5981, 4.2168", \
-                        "0.047104, 0.064880, 0.11471, 0.25147, 0.61789, 1.5981, 4.2168", \
-                        "0.055828, 0.071887, 0.11843, 0.25262, 0.61924, 1.5990, 4.2170");
+                    values ("0.049573, 0.069717, 0.12432, 0.27061, 0.66141, 1.7051, 4.4920", \
+                        "0.049554, 0.069670, 0.12433, 0.27064, 0.66132, 1.7051, 4.4921", \
+                        "0.049557, 0.069706, 0.12434, 0.27063, 0.66145, 1.7051, 4.4920", \
+                        "0.049569, 0.069707, 0.12435, 0.27067, 0.66144, 1.7050, 4.4921", \
+                        "0.050674, 0.070575, 0.12464, 0.27063, 0.66147, 1.7051, 4.4920", \
+                        "0.053372, 0.072565, 0.12589, 0.27165, 0.66185, 1.7050, 4.4921", \
+                        "0.060929, 0.078324, 0.12878, 0.27254, 0.66309, 1.7057, 4.4921");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041967, 0.050983, 0.072653, 0.12484, 0.26254, 0.64858, 1.6997", \
-                        "0.041965, 0.051051, 0.072601, 0.12483, 0.26248, 0.64853, 1.6999", \
-                        "0.041967, 0.051022, 0.072655, 0.12485, 0.26250, 0.64858, 1.6998", \
-                        "0.041963, 0.051053, 0.072643, 0.12482, 0.26252, 0.64853, 1.6998", \
-                        "0.042002, 0.051126, 0.072750, 0.12489, 0.26249, 0.64854, 1.6999", \
-                        "0.042466, 0.051472, 0.073111, 0.12511, 0.26254, 0.64852, 1.6998", \
-                        "0.055868, 0.064729, 0.084338, 0.13385, 0.26828, 0.64989, 1.6998");
+                    values ("0.043040, 0.051880, 0.073516, 0.12609, 0.26507, 0.65456, 1.7145", \
+                        "0.043042, 0.051891, 0.073508, 0.12602, 0.26505, 0.65455, 1.7148", \
+                        "0.043040, 0.051857, 0.073496, 0.12605, 0.26503, 0.65452, 1.7148", \
+                        "0.043034, 0.051926, 0.073499, 0.12601, 0.26501, 0.65454, 1.7148", \
+                        "0.043053, 0.051954, 0.073590, 0.12610, 0.26502, 0.65457, 1.7146", \
+                        "0.043587, 0.052492, 0.073895, 0.12627, 0.26509, 0.65457, 1.7148", \
+                        "0.056514, 0.064714, 0.084694, 0.13467, 0.27097, 0.65607, 1.7148");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0053849, 0.0065229, 0.0094687, 0.017158, 0.037544, 0.091913, 0.23686", \
-                        "0.0053791, 0.0065166, 0.0094622, 0.017163, 0.037550, 0.091919, 0.23686", \
-                        "0.0053284, 0.0064546, 0.0093968, 0.017094, 0.037507, 0.091876, 0.23679", \
-                        "0.0051836, 0.0062974, 0.0092343, 0.016958, 0.037394, 0.091767, 0.23673", \
-                        "0.0049815, 0.0060883, 0.0090136, 0.016736, 0.037200, 0.091609, 0.23658", \
-                        "0.0047976, 0.0058985, 0.0088108, 0.016522, 0.036987, 0.091425, 0.23645", \
-                        "0.0046687, 0.0057654, 0.0086639, 0.016362, 0.036813, 0.091273, 0.23638");
+                    values ("0.0049100, 0.0060280, 0.0089523, 0.016620, 0.036999, 0.091353, 0.23602", \
+                        "0.0049032, 0.0060212, 0.0089485, 0.016621, 0.037000, 0.091351, 0.23602", \
+                        "0.0048513, 0.0059637, 0.0088894, 0.016576, 0.036965, 0.091316, 0.23599", \
+                        "0.0047128, 0.0058188, 0.0087404, 0.016440, 0.036855, 0.091218, 0.23590", \
+                        "0.0045256, 0.0056249, 0.0085333, 0.016236, 0.036672, 0.091063, 0.23577", \
+                        "0.0043555, 0.0054498, 0.0083502, 0.016042, 0.036486, 0.090898, 0.23568", \
+                        "0.0042361, 0.0053259, 0.0082170, 0.015900, 0.036332, 0.090769, 0.23569");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0086397, 0.0076358, 0.0048974, -0.0025968, -0.022898, -0.077235, -0.22237", \
-                        "0.0085714, 0.0075704, 0.0048314, -0.0026747, -0.022965, -0.077299, -0.22243", \
-                        "0.0084801, 0.0074859, 0.0047350, -0.0027514, -0.023065, -0.077430, -0.22248", \
-                        "0.0083984, 0.0073974, 0.0046501, -0.0028521, -0.023144, -0.077470, -0.22259", \
-                        "0.0083252, 0.0073162, 0.0045613, -0.0029413, -0.023214, -0.077536, -0.22269", \
-                        "0.0082367, 0.0072173, 0.0044499, -0.0030527, -0.023302, -0.077597, -0.22272", \
-                        "0.0081540, 0.0071270, 0.0043473, -0.0031648, -0.023396, -0.077663, -0.22277");
+                    values ("0.0085876, 0.0075690, 0.0047939, -0.0027618, -0.023082, -0.077427, -0.22257", \
+                        "0.0085278, 0.0075095, 0.0047357, -0.0028179, -0.023138, -0.077484, -0.22263", \
+                        "0.0084483, 0.0074297, 0.0046570, -0.0028919, -0.023213, -0.077559, -0.22270", \
+                        "0.0083727, 0.0073526, 0.0045788, -0.0029659, -0.023283, -0.077629, -0.22277", \
+                        "0.0083074, 0.0072828, 0.0045022, -0.0030384, -0.023344, -0.077682, -0.22282", \
+                        "0.0082258, 0.0071943, 0.0044075, -0.0031274, -0.023411, -0.077731, -0.22287", \
+                        "0.0081538, 0.0071156, 0.0043203, -0.0032169, -0.023483, -0.077782, -0.22290");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isohi_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097394, 0.11270, 0.15200, 0.25412, 0.52452, 1.2455, 3.1705", \
-                        "0.10359, 0.11891, 0.15825, 0.26045, 0.53085, 1.2518, 3.1767", \
-                        "0.11777, 0.13299, 0.17227, 0.27459, 0.54517, 1.2662, 3.1911", \
-                        "0.15055, 0.16560, 0.20480, 0.30728, 0.57829, 1.2994, 3.2244", \
-                        "0.21661, 0.23178, 0.27090, 0.37342, 0.64463, 1.3662, 3.2913", \
-                        "0.33019, 0.34570, 0.38497, 0.48764, 0.75900, 1.4808, 3.4062", \
-                        "0.52560, 0.54241, 0.58252, 0.68494, 0.95632, 1.6784, 3.6039");
+                    values ("0.099463, 0.11540, 0.15686, 0.26529, 0.55305, 1.3207, 3.3703", \
+                        "0.10562, 0.12161, 0.16309, 0.27158, 0.55935, 1.3269, 3.3765", \
+                        "0.11974, 0.13569, 0.17713, 0.28576, 0.57368, 1.3413, 3.3908", \
+                        "0.15245, 0.16827, 0.20962, 0.31851, 0.60674, 1.3745, 3.4241", \
+                        "0.21672, 0.23261, 0.27404, 0.38281, 0.67131, 1.4394, 3.4891", \
+                        "0.32708, 0.34319, 0.38466, 0.49378, 0.78242, 1.5507, 3.6006", \
+                        "0.51697, 0.53415, 0.57622, 0.68493, 0.97376, 1.7425, 3.7924");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23817, 0.25074, 0.27740, 0.33230, 0.45327, 0.75596, 1.5603", \
-                        "0.24288, 0.25542, 0.28211, 0.33703, 0.45800, 0.76066, 1.5650", \
-                        "0.25672, 0.26925, 0.29592, 0.35084, 0.47180, 0.77448, 1.5788", \
-                        "0.29324, 0.30579, 0.33238, 0.38733, 0.50832, 0.81096, 1.6153", \
-                        "0.38188, 0.39437, 0.42094, 0.47585, 0.59687, 0.89962, 1.7040", \
-                        "0.58976, 0.60224, 0.62880, 0.68380, 0.80496, 1.1077, 1.9120", \
-                        "1.0252, 1.0401, 1.0701, 1.1287, 1.2531, 1.5566, 2.3605");
+                    values ("0.23047, 0.24235, 0.26812, 0.32227, 0.44312, 0.74689, 1.5547", \
+                        "0.23534, 0.24719, 0.27300, 0.32717, 0.44804, 0.75183, 1.5595", \
+                        "0.24932, 0.26118, 0.28698, 0.34117, 0.46203, 0.76582, 1.5735", \
+                        "0.28594, 0.29780, 0.32356, 0.37778, 0.49869, 0.80243, 1.6101", \
+                        "0.37451, 0.38630, 0.41204, 0.46625, 0.58718, 0.89098, 1.6988", \
+                        "0.58195, 0.59374, 0.61949, 0.67380, 0.79483, 1.0986, 1.9064", \
+                        "1.0115, 1.0256, 1.0546, 1.1124, 1.2369, 1.5418, 2.3492");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042515, 0.061534, 0.11279, 0.25030, 0.61743, 1.5982, 4.2169", \
-                        "0.042556, 0.061565, 0.11277, 0.25029, 0.61750, 1.5981, 4.2169", \
-                        "0.042587, 0.061553, 0.11278, 0.25019, 0.61753, 1.5982, 4.2168", \
-                        "0.042645, 0.061527, 0.11277, 0.25022, 0.61757, 1.5982, 4.2169", \
-                        "0.043878, 0.062499, 0.11321, 0.25022, 0.61757, 1.5981, 4.2168", \
-                        "0.047104, 0.064880, 0.11471, 0.25147, 0.61789, 1.5981, 4.2168", \
-                        "0.055828, 0.071887, 0.11843, 0.25262, 0.61924, 1.5990, 4.2170");
+                    values ("0.049573, 0.069717, 0.12432, 0.27061, 0.66141, 1.7051, 4.4920", \
+                        "0.049554, 0.069670, 0.12433, 0.27064, 0.66132, 1.7051, 4.4921", \
+                        "0.049557, 0.069706, 0.12434, 0.27063, 0.66145, 1.7051, 4.4920", \
+                        "0.049569, 0.069707, 0.12435, 0.27067, 0.66144, 1.7050, 4.4921", \
+                        "0.050674, 0.070575, 0.12464, 0.27063, 0.66147, 1.7051, 4.4920", \
+                        "0.053372, 0.072565, 0.12589, 0.27165, 0.66185, 1.7050, 4.4921", \
+                        "0.060929, 0.078324, 0.12878, 0.27254, 0.66309, 1.7057, 4.4921");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041967, 0.050983, 0.072653, 0.12484, 0.26254, 0.64858, 1.6997", \
-                        "0.041965, 0.051051, 0.072601, 0.12483, 0.26248, 0.64853, 1.6999", \
-                        "0.041967, 0.051022, 0.072655, 0.12485, 0.26250, 0.64858, 1.6998", \
-                        "0.041963, 0.051053, 0.072643, 0.12482, 0.26252, 0.64853, 1.6998", \
-                        "0.042002, 0.051126, 0.072750, 0.12489, 0.26249, 0.64854, 1.6999", \
-                        "0.042466, 0.051472, 0.073111, 0.12511, 0.26254, 0.64852, 1.6998", \
-                        "0.055868, 0.064729, 0.084338, 0.13385, 0.26828, 0.64989, 1.6998");
+                    values ("0.043040, 0.051880, 0.073516, 0.12609, 0.26507, 0.65456, 1.7145", \
+                        "0.043042, 0.051891, 0.073508, 0.12602, 0.26505, 0.65455, 1.7148", \
+                        "0.043040, 0.051857, 0.073496, 0.12605, 0.26503, 0.65452, 1.7148", \
+                        "0.043034, 0.051926, 0.073499, 0.12601, 0.26501, 0.65454, 1.7148", \
+                        "0.043053, 0.051954, 0.073590, 0.12610, 0.26502, 0.65457, 1.7146", \
+                        "0.043587, 0.052492, 0.073895, 0.12627, 0.26509, 0.65457, 1.7148", \
+                        "0.056514, 0.064714, 0.084694, 0.13467, 0.27097, 0.65607, 1.7148");
                 }
             }
         }

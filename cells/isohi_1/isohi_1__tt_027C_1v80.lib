@@ -51,13 +51,13 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
     }
     cell ("gatelabs__isohi_1") {
         area : 12.512;
-        cell_leakage_power : 0.010573;
+        cell_leakage_power : 0.010574;
         leakage_power () {
             value : 0.012500;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0091968;
+            value : 0.0091970;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -65,7 +65,7 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0091956;
+            value : 0.0091957;
             when : "A&SLEEP";
         }
         pg_pin ("VPWR") {
@@ -92,9 +92,9 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0020016;
-            rise_capacitance : 0.0019970;
-            fall_capacitance : 0.0020062;
+            capacitance : 0.0020453;
+            rise_capacitance : 0.0020408;
+            fall_capacitance : 0.0020498;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0018774;
-            rise_capacitance : 0.0018770;
-            fall_capacitance : 0.0018778;
+            capacitance : 0.0020245;
+            rise_capacitance : 0.0020249;
+            fall_capacitance : 0.0020242;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(SLEEP|A)";
-            max_capacitance : 0.11954;
+            max_capacitance : 0.10721;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067018, 0.075328, 0.096033, 0.14891, 0.28794, 0.65747, 1.6434", \
-                        "0.071646, 0.079926, 0.10061, 0.15358, 0.29258, 0.66203, 1.6480", \
-                        "0.082682, 0.090919, 0.11153, 0.16451, 0.30360, 0.67308, 1.6591", \
-                        "0.10682, 0.11506, 0.13558, 0.18853, 0.32773, 0.69750, 1.6834", \
-                        "0.14175, 0.15039, 0.17125, 0.22436, 0.36375, 0.73369, 1.7199", \
-                        "0.18287, 0.19274, 0.21465, 0.26781, 0.40743, 0.77758, 1.7639", \
-                        "0.21318, 0.22612, 0.25201, 0.30668, 0.44583, 0.81623, 1.8029");
+                    values ("0.068053, 0.076839, 0.098945, 0.15584, 0.30567, 0.70451, 1.7688", \
+                        "0.072704, 0.081452, 0.10356, 0.16048, 0.31034, 0.70919, 1.7735", \
+                        "0.083800, 0.092489, 0.11454, 0.17149, 0.32145, 0.72031, 1.7845", \
+                        "0.10735, 0.11608, 0.13803, 0.19496, 0.34507, 0.74413, 1.8084", \
+                        "0.14109, 0.15008, 0.17228, 0.22943, 0.37971, 0.77885, 1.8433", \
+                        "0.18047, 0.19041, 0.21343, 0.27057, 0.42096, 0.82047, 1.8850", \
+                        "0.20850, 0.22106, 0.24724, 0.30542, 0.45573, 0.85524, 1.9202");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13206, 0.14085, 0.15971, 0.19879, 0.28580, 0.50519, 1.0886", \
-                        "0.13676, 0.14557, 0.16442, 0.20350, 0.29050, 0.50994, 1.0934", \
-                        "0.14881, 0.15756, 0.17638, 0.21546, 0.30248, 0.52191, 1.1053", \
-                        "0.17555, 0.18429, 0.20309, 0.24215, 0.32922, 0.54869, 1.1321", \
-                        "0.23256, 0.24167, 0.26087, 0.30033, 0.38767, 0.60717, 1.1906", \
-                        "0.33254, 0.34293, 0.36453, 0.40751, 0.49807, 0.71880, 1.3022", \
-                        "0.49593, 0.50895, 0.53567, 0.58583, 0.68294, 0.90614, 1.4908");
+                    values ("0.12968, 0.13805, 0.15627, 0.19479, 0.28183, 0.50223, 1.0888", \
+                        "0.13484, 0.14319, 0.16143, 0.19996, 0.28701, 0.50739, 1.0940", \
+                        "0.14735, 0.15568, 0.17391, 0.21244, 0.29950, 0.51991, 1.1065", \
+                        "0.17434, 0.18267, 0.20091, 0.23950, 0.32661, 0.54704, 1.1336", \
+                        "0.23104, 0.23974, 0.25847, 0.29760, 0.38501, 0.60550, 1.1921", \
+                        "0.32989, 0.33983, 0.36094, 0.40357, 0.49418, 0.71579, 1.3023", \
+                        "0.49032, 0.50288, 0.52890, 0.57873, 0.67592, 0.90000, 1.4876");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024364, 0.034151, 0.061104, 0.13454, 0.33171, 0.85822, 2.2645", \
-                        "0.024417, 0.034197, 0.061151, 0.13470, 0.33195, 0.85839, 2.2643", \
-                        "0.024334, 0.034198, 0.061167, 0.13469, 0.33193, 0.85837, 2.2643", \
-                        "0.024979, 0.034581, 0.061286, 0.13452, 0.33179, 0.85842, 2.2643", \
-                        "0.027765, 0.036871, 0.062558, 0.13519, 0.33211, 0.85821, 2.2646", \
-                        "0.034532, 0.042588, 0.065898, 0.13637, 0.33287, 0.85883, 2.2646", \
-                        "0.047390, 0.055421, 0.076171, 0.14018, 0.33378, 0.85971, 2.2651");
+                    values ("0.028663, 0.039435, 0.068899, 0.14919, 0.36384, 0.93760, 2.4696", \
+                        "0.028671, 0.039453, 0.068951, 0.14909, 0.36379, 0.93746, 2.4698", \
+                        "0.028673, 0.039441, 0.068929, 0.14917, 0.36406, 0.93767, 2.4695", \
+                        "0.029153, 0.039773, 0.069065, 0.14907, 0.36404, 0.93758, 2.4697", \
+                        "0.031417, 0.041521, 0.070073, 0.14962, 0.36424, 0.93776, 2.4696", \
+                        "0.037058, 0.046194, 0.072704, 0.15044, 0.36458, 0.93809, 2.4697", \
+                        "0.049021, 0.057892, 0.081277, 0.15334, 0.36526, 0.93873, 2.4704");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027047, 0.033594, 0.049249, 0.087506, 0.18910, 0.47257, 1.2415", \
-                        "0.026982, 0.033625, 0.049218, 0.087506, 0.18911, 0.47256, 1.2416", \
-                        "0.027062, 0.033610, 0.049276, 0.087515, 0.18911, 0.47249, 1.2416", \
-                        "0.027098, 0.033598, 0.049323, 0.087540, 0.18913, 0.47250, 1.2415", \
-                        "0.028943, 0.035436, 0.050727, 0.088313, 0.18942, 0.47251, 1.2416", \
-                        "0.035029, 0.041994, 0.057869, 0.095385, 0.19434, 0.47397, 1.2416", \
-                        "0.047877, 0.056046, 0.073257, 0.11068, 0.20470, 0.47836, 1.2431");
+                    values ("0.028493, 0.034975, 0.050805, 0.089684, 0.19284, 0.48032, 1.2608", \
+                        "0.028492, 0.034966, 0.050836, 0.089645, 0.19281, 0.48041, 1.2608", \
+                        "0.028480, 0.034997, 0.050806, 0.089676, 0.19282, 0.48037, 1.2608", \
+                        "0.028465, 0.035012, 0.050875, 0.089709, 0.19282, 0.48042, 1.2608", \
+                        "0.030309, 0.036809, 0.052289, 0.090502, 0.19308, 0.48037, 1.2608", \
+                        "0.036341, 0.043270, 0.059218, 0.097260, 0.19786, 0.48174, 1.2607", \
+                        "0.049003, 0.056907, 0.074384, 0.11211, 0.20796, 0.48586, 1.2624");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0080587, 0.0095164, 0.013295, 0.023096, 0.048962, 0.11783, 0.30157", \
-                        "0.0079502, 0.0094061, 0.013179, 0.022992, 0.048855, 0.11772, 0.30146", \
-                        "0.0077938, 0.0092345, 0.012989, 0.022813, 0.048684, 0.11756, 0.30131", \
-                        "0.0075468, 0.0089737, 0.012716, 0.022540, 0.048464, 0.11737, 0.30113", \
-                        "0.0073675, 0.0087713, 0.012488, 0.022300, 0.048232, 0.11717, 0.30097", \
-                        "0.0074699, 0.0088564, 0.012541, 0.022320, 0.048249, 0.11724, 0.30106", \
-                        "0.0083025, 0.0096634, 0.013313, 0.023050, 0.048962, 0.11795, 0.30181");
+                    values ("0.0075699, 0.0090017, 0.012741, 0.022513, 0.048353, 0.11720, 0.30093", \
+                        "0.0074751, 0.0089054, 0.012644, 0.022417, 0.048259, 0.11710, 0.30083", \
+                        "0.0073376, 0.0087591, 0.012486, 0.022264, 0.048121, 0.11697, 0.30071", \
+                        "0.0071349, 0.0085446, 0.012262, 0.022047, 0.047928, 0.11681, 0.30055", \
+                        "0.0069884, 0.0083847, 0.012083, 0.021864, 0.047759, 0.11668, 0.30044", \
+                        "0.0071182, 0.0084984, 0.012172, 0.021926, 0.047819, 0.11677, 0.30057", \
+                        "0.0079467, 0.0093061, 0.012946, 0.022663, 0.048539, 0.11749, 0.30133");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013325, 0.012076, 0.0086558, -0.00075515, -0.026394, -0.095144, -0.27879", \
-                        "0.013179, 0.011927, 0.0085148, -0.00091424, -0.026545, -0.095291, -0.27897", \
-                        "0.013021, 0.011758, 0.0083384, -0.0010803, -0.026697, -0.095480, -0.27914", \
-                        "0.012892, 0.011633, 0.0082005, -0.0012396, -0.026850, -0.095581, -0.27924", \
-                        "0.012771, 0.011495, 0.0080382, -0.0013923, -0.026980, -0.095686, -0.27935", \
-                        "0.012707, 0.011414, 0.0079146, -0.0015309, -0.027084, -0.095748, -0.27939", \
-                        "0.013065, 0.011722, 0.0081734, -0.0013222, -0.026870, -0.095485, -0.27909");
+                    values ("0.013043, 0.011758, 0.0082455, -0.0013389, -0.027097, -0.095903, -0.27961", \
+                        "0.012946, 0.011662, 0.0081505, -0.0014311, -0.027187, -0.095991, -0.27970", \
+                        "0.012844, 0.011557, 0.0080444, -0.0015329, -0.027285, -0.096088, -0.27980", \
+                        "0.012749, 0.011457, 0.0079441, -0.0016197, -0.027357, -0.096154, -0.27986", \
+                        "0.012659, 0.011357, 0.0078452, -0.0016897, -0.027393, -0.096172, -0.27987", \
+                        "0.012609, 0.011296, 0.0077656, -0.0017570, -0.027417, -0.096170, -0.27986", \
+                        "0.012960, 0.011618, 0.0080513, -0.0014952, -0.027133, -0.095854, -0.27953");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067018, 0.075328, 0.096033, 0.14891, 0.28794, 0.65747, 1.6434", \
-                        "0.071646, 0.079926, 0.10061, 0.15358, 0.29258, 0.66203, 1.6480", \
-                        "0.082682, 0.090919, 0.11153, 0.16451, 0.30360, 0.67308, 1.6591", \
-                        "0.10682, 0.11506, 0.13558, 0.18853, 0.32773, 0.69750, 1.6834", \
-                        "0.14175, 0.15039, 0.17125, 0.22436, 0.36375, 0.73369, 1.7199", \
-                        "0.18287, 0.19274, 0.21465, 0.26781, 0.40743, 0.77758, 1.7639", \
-                        "0.21318, 0.22612, 0.25201, 0.30668, 0.44583, 0.81623, 1.8029");
+                    values ("0.068053, 0.076839, 0.098945, 0.15584, 0.30567, 0.70451, 1.7688", \
+                        "0.072704, 0.081452, 0.10356, 0.16048, 0.31034, 0.70919, 1.7735", \
+                        "0.083800, 0.092489, 0.11454, 0.17149, 0.32145, 0.72031, 1.7845", \
+                        "0.10735, 0.11608, 0.13803, 0.19496, 0.34507, 0.74413, 1.8084", \
+                        "0.14109, 0.15008, 0.17228, 0.22943, 0.37971, 0.77885, 1.8433", \
+                        "0.18047, 0.19041, 0.21343, 0.27057, 0.42096, 0.82047, 1.8850", \
+                        "0.20850, 0.22106, 0.24724, 0.30542, 0.45573, 0.85524, 1.9202");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13206, 0.14085, 0.15971, 0.19879, 0.28580, 0.50519, 1.0886", \
-                        "0.13676, 0.14557, 0.16442, 0.20350, 0.29050, 0.50994, 1.0934", \
-                        "0.14881, 0.15756, 0.17638, 0.21546, 0.30248, 0.52191, 1.1053", \
-                        "0.17555, 0.18429, 0.20309, 0.24215, 0.32922, 0.54869, 1.1321", \
-                        "0.23256, 0.24167, 0.26087, 0.30033, 0.38767, 0.60717, 1.1906", \
-                        "0.33254, 0.34293, 0.36453, 0.40751, 0.49807, 0.71880, 1.3022", \
-                        "0.49593, 0.50895, 0.53567, 0.58583, 0.68294, 0.90614, 1.4908");
+                    values ("0.12968, 0.13805, 0.15627, 0.19479, 0.28183, 0.50223, 1.0888", \
+                        "0.13484, 0.14319, 0.16143, 0.19996, 0.28701, 0.50739, 1.0940", \
+                        "0.14735, 0.15568, 0.17391, 0.21244, 0.29950, 0.51991, 1.1065", \
+                        "0.17434, 0.18267, 0.20091, 0.23950, 0.32661, 0.54704, 1.1336", \
+                        "0.23104, 0.23974, 0.25847, 0.29760, 0.38501, 0.60550, 1.1921", \
+                        "0.32989, 0.33983, 0.36094, 0.40357, 0.49418, 0.71579, 1.3023", \
+                        "0.49032, 0.50288, 0.52890, 0.57873, 0.67592, 0.90000, 1.4876");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024364, 0.034151, 0.061104, 0.13454, 0.33171, 0.85822, 2.2645", \
-                        "0.024417, 0.034197, 0.061151, 0.13470, 0.33195, 0.85839, 2.2643", \
-                        "0.024334, 0.034198, 0.061167, 0.13469, 0.33193, 0.85837, 2.2643", \
-                        "0.024979, 0.034581, 0.061286, 0.13452, 0.33179, 0.85842, 2.2643", \
-                        "0.027765, 0.036871, 0.062558, 0.13519, 0.33211, 0.85821, 2.2646", \
-                        "0.034532, 0.042588, 0.065898, 0.13637, 0.33287, 0.85883, 2.2646", \
-                        "0.047390, 0.055421, 0.076171, 0.14018, 0.33378, 0.85971, 2.2651");
+                    values ("0.028663, 0.039435, 0.068899, 0.14919, 0.36384, 0.93760, 2.4696", \
+                        "0.028671, 0.039453, 0.068951, 0.14909, 0.36379, 0.93746, 2.4698", \
+                        "0.028673, 0.039441, 0.068929, 0.14917, 0.36406, 0.93767, 2.4695", \
+                        "0.029153, 0.039773, 0.069065, 0.14907, 0.36404, 0.93758, 2.4697", \
+                        "0.031417, 0.041521, 0.070073, 0.14962, 0.36424, 0.93776, 2.4696", \
+                        "0.037058, 0.046194, 0.072704, 0.15044, 0.36458, 0.93809, 2.4697", \
+                        "0.049021, 0.057892, 0.081277, 0.15334, 0.36526, 0.93873, 2.4704");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027047, 0.033594, 0.049249, 0.087506, 0.18910, 0.47257, 1.2415", \
-                        "0.026982, 0.033625, 0.049218, 0.087506, 0.18911, 0.47256, 1.2416", \
-                        "0.027062, 0.033610, 0.049276, 0.087515, 0.18911, 0.47249, 1.2416", \
-                        "0.027098, 0.033598, 0.049323, 0.087540, 0.18913, 0.47250, 1.2415", \
-                        "0.028943, 0.035436, 0.050727, 0.088313, 0.18942, 0.47251, 1.2416", \
-                        "0.035029, 0.041994, 0.057869, 0.095385, 0.19434, 0.47397, 1.2416", \
-                        "0.047877, 0.056046, 0.073257, 0.11068, 0.20470, 0.47836, 1.2431");
+                    values ("0.028493, 0.034975, 0.050805, 0.089684, 0.19284, 0.48032, 1.2608", \
+                        "0.028492, 0.034966, 0.050836, 0.089645, 0.19281, 0.48041, 1.2608", \
+                        "0.028480, 0.034997, 0.050806, 0.089676, 0.19282, 0.48037, 1.2608", \
+                        "0.028465, 0.035012, 0.050875, 0.089709, 0.19282, 0.48042, 1.2608", \
+                        "0.030309, 0.036809, 0.052289, 0.090502, 0.19308, 0.48037, 1.2608", \
+                        "0.036341, 0.043270, 0.059218, 0.097260, 0.19786, 0.48174, 1.2607", \
+                        "0.049003, 0.056907, 0.074384, 0.11211, 0.20796, 0.48586, 1.2624");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059248, 0.067485, 0.088067, 0.14068, 0.27939, 0.64862, 1.6343", \
-                        "0.063976, 0.072206, 0.092771, 0.14548, 0.28410, 0.65341, 1.6392", \
-                        "0.074879, 0.083049, 0.10350, 0.15630, 0.29511, 0.66442, 1.6502", \
-                        "0.096265, 0.10452, 0.12503, 0.17783, 0.31687, 0.68638, 1.6722", \
-                        "0.12487, 0.13363, 0.15451, 0.20749, 0.34678, 0.71645, 1.7024", \
-                        "0.15558, 0.16597, 0.18834, 0.24144, 0.38071, 0.75074, 1.7368", \
-                        "0.16919, 0.18318, 0.21080, 0.26636, 0.40534, 0.77525, 1.7617");
+                    values ("0.060820, 0.069478, 0.091376, 0.14797, 0.29752, 0.69607, 1.7601", \
+                        "0.065545, 0.074215, 0.096096, 0.15273, 0.30228, 0.70086, 1.7649", \
+                        "0.076403, 0.084998, 0.10688, 0.16355, 0.31332, 0.71189, 1.7760", \
+                        "0.096890, 0.10559, 0.12750, 0.18427, 0.33417, 0.73294, 1.7970", \
+                        "0.12395, 0.13299, 0.15520, 0.21220, 0.36234, 0.76122, 1.8254", \
+                        "0.15255, 0.16284, 0.18615, 0.24319, 0.39347, 0.79271, 1.8569", \
+                        "0.16296, 0.17658, 0.20421, 0.26304, 0.41303, 0.81222, 1.8769");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11514, 0.12394, 0.14278, 0.18182, 0.26885, 0.48828, 1.0717", \
-                        "0.11884, 0.12765, 0.14650, 0.18555, 0.27259, 0.49204, 1.0755", \
-                        "0.12984, 0.13858, 0.15741, 0.19645, 0.28349, 0.50295, 1.0864", \
-                        "0.15820, 0.16692, 0.18567, 0.22473, 0.31185, 0.53136, 1.1149", \
-                        "0.22209, 0.23119, 0.25051, 0.29010, 0.37754, 0.59718, 1.1807", \
-                        "0.32788, 0.33884, 0.36084, 0.40332, 0.49378, 0.71506, 1.2984", \
-                        "0.49536, 0.50951, 0.53755, 0.58742, 0.68210, 0.90463, 1.4905");
+                    values ("0.11352, 0.12191, 0.14023, 0.17893, 0.26614, 0.48666, 1.0733", \
+                        "0.11735, 0.12574, 0.14406, 0.18277, 0.27000, 0.49051, 1.0771", \
+                        "0.12836, 0.13673, 0.15505, 0.19377, 0.28101, 0.50157, 1.0882", \
+                        "0.15671, 0.16503, 0.18331, 0.22206, 0.30938, 0.52996, 1.1166", \
+                        "0.21971, 0.22839, 0.24734, 0.28672, 0.37438, 0.59507, 1.1817", \
+                        "0.32345, 0.33377, 0.35495, 0.39699, 0.48762, 0.71017, 1.2966", \
+                        "0.48801, 0.50131, 0.52822, 0.57696, 0.67149, 0.89514, 1.4844");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023853, 0.033640, 0.060604, 0.13431, 0.33156, 0.85810, 2.2642", \
-                        "0.023779, 0.033627, 0.060690, 0.13434, 0.33149, 0.85802, 2.2643", \
-                        "0.023848, 0.033723, 0.060694, 0.13433, 0.33134, 0.85811, 2.2641", \
-                        "0.025107, 0.034554, 0.061056, 0.13434, 0.33147, 0.85794, 2.2640", \
-                        "0.028500, 0.037269, 0.062680, 0.13509, 0.33162, 0.85819, 2.2641", \
-                        "0.036734, 0.044769, 0.067103, 0.13623, 0.33248, 0.85857, 2.2641", \
-                        "0.051850, 0.060493, 0.080405, 0.14192, 0.33338, 0.85918, 2.2650");
+                    values ("0.028014, 0.038799, 0.068463, 0.14866, 0.36373, 0.93726, 2.4693", \
+                        "0.028011, 0.038802, 0.068464, 0.14869, 0.36370, 0.93741, 2.4693", \
+                        "0.028059, 0.038825, 0.068393, 0.14871, 0.36367, 0.93743, 2.4695", \
+                        "0.029090, 0.039646, 0.068811, 0.14883, 0.36373, 0.93737, 2.4695", \
+                        "0.031972, 0.041843, 0.070050, 0.14933, 0.36399, 0.93735, 2.4695", \
+                        "0.039403, 0.048024, 0.073578, 0.15033, 0.36462, 0.93790, 2.4696", \
+                        "0.053697, 0.062220, 0.084868, 0.15447, 0.36530, 0.93863, 2.4699");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027076, 0.033608, 0.049250, 0.087500, 0.18909, 0.47250, 1.2416", \
-                        "0.027023, 0.033590, 0.049245, 0.087516, 0.18912, 0.47258, 1.2416", \
-                        "0.027019, 0.033590, 0.049275, 0.087507, 0.18914, 0.47247, 1.2416", \
-                        "0.027013, 0.033652, 0.049400, 0.087569, 0.18912, 0.47258, 1.2416", \
-                        "0.029785, 0.036209, 0.051392, 0.088776, 0.18954, 0.47263, 1.2416", \
-                        "0.039415, 0.045757, 0.059866, 0.095737, 0.19517, 0.47463, 1.2414", \
-                        "0.054649, 0.062634, 0.078460, 0.11181, 0.20277, 0.47885, 1.2447");
+                    values ("0.028479, 0.034967, 0.050718, 0.089573, 0.19281, 0.48041, 1.2608", \
+                        "0.028408, 0.034951, 0.050714, 0.089594, 0.19280, 0.48039, 1.2608", \
+                        "0.028398, 0.034925, 0.050777, 0.089570, 0.19279, 0.48033, 1.2609", \
+                        "0.028515, 0.034987, 0.050805, 0.089565, 0.19277, 0.48041, 1.2608", \
+                        "0.031066, 0.037458, 0.052882, 0.090864, 0.19321, 0.48042, 1.2608", \
+                        "0.040079, 0.046206, 0.060600, 0.097100, 0.19872, 0.48260, 1.2608", \
+                        "0.054703, 0.062168, 0.077802, 0.11119, 0.20526, 0.48659, 1.2638");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0068161, 0.0082981, 0.012086, 0.021874, 0.047708, 0.11652, 0.30023", \
-                        "0.0067566, 0.0082238, 0.012000, 0.021815, 0.047633, 0.11646, 0.30016", \
-                        "0.0065610, 0.0080041, 0.011775, 0.021586, 0.047443, 0.11629, 0.30000", \
-                        "0.0062537, 0.0076849, 0.011440, 0.021262, 0.047170, 0.11605, 0.29977", \
-                        "0.0060570, 0.0074623, 0.011182, 0.021004, 0.046930, 0.11586, 0.29961", \
-                        "0.0062149, 0.0076004, 0.011284, 0.021069, 0.046994, 0.11596, 0.29976", \
-                        "0.0071766, 0.0085340, 0.012179, 0.021915, 0.047826, 0.11679, 0.30063");
+                    values ("0.0062518, 0.0076965, 0.011439, 0.021186, 0.046991, 0.11580, 0.29950", \
+                        "0.0061873, 0.0076282, 0.011371, 0.021126, 0.046935, 0.11574, 0.29944", \
+                        "0.0059941, 0.0074221, 0.011158, 0.020933, 0.046766, 0.11559, 0.29929", \
+                        "0.0057183, 0.0071308, 0.010857, 0.020646, 0.046515, 0.11536, 0.29907", \
+                        "0.0055312, 0.0069287, 0.010632, 0.020418, 0.046307, 0.11520, 0.29893", \
+                        "0.0057007, 0.0070791, 0.010751, 0.020514, 0.046403, 0.11534, 0.29910", \
+                        "0.0066571, 0.0080075, 0.011636, 0.021343, 0.047213, 0.11614, 0.29995");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011258, 0.010010, 0.0066002, -0.0028432, -0.028471, -0.097212, -0.28088", \
-                        "0.011119, 0.0098645, 0.0064425, -0.0029920, -0.028620, -0.097357, -0.28103", \
-                        "0.010955, 0.0096936, 0.0062757, -0.0031607, -0.028786, -0.097543, -0.28120", \
-                        "0.010844, 0.0095764, 0.0061213, -0.0033142, -0.028915, -0.097629, -0.28132", \
-                        "0.010814, 0.0095190, 0.0060384, -0.0034019, -0.028966, -0.097636, -0.28128", \
-                        "0.011081, 0.0097590, 0.0062411, -0.0032333, -0.028780, -0.097412, -0.28103", \
-                        "0.012053, 0.010702, 0.0071223, -0.0023992, -0.027964, -0.096568, -0.28015");
+                    values ("0.011193, 0.0099154, 0.0064258, -0.0031011, -0.028796, -0.097562, -0.28125", \
+                        "0.011065, 0.0097841, 0.0062985, -0.0032251, -0.028918, -0.097684, -0.28137", \
+                        "0.010923, 0.0096437, 0.0061554, -0.0033654, -0.029054, -0.097817, -0.28151", \
+                        "0.010822, 0.0095326, 0.0060354, -0.0034796, -0.029153, -0.097906, -0.28159", \
+                        "0.010811, 0.0094995, 0.0059870, -0.0035224, -0.029163, -0.097891, -0.28156", \
+                        "0.011087, 0.0097604, 0.0062143, -0.0033111, -0.028939, -0.097643, -0.28130", \
+                        "0.012061, 0.010708, 0.0071187, -0.0024421, -0.028083, -0.096784, -0.28043");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isohi_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059248, 0.067485, 0.088067, 0.14068, 0.27939, 0.64862, 1.6343", \
-                        "0.063976, 0.072206, 0.092771, 0.14548, 0.28410, 0.65341, 1.6392", \
-                        "0.074879, 0.083049, 0.10350, 0.15630, 0.29511, 0.66442, 1.6502", \
-                        "0.096265, 0.10452, 0.12503, 0.17783, 0.31687, 0.68638, 1.6722", \
-                        "0.12487, 0.13363, 0.15451, 0.20749, 0.34678, 0.71645, 1.7024", \
-                        "0.15558, 0.16597, 0.18834, 0.24144, 0.38071, 0.75074, 1.7368", \
-                        "0.16919, 0.18318, 0.21080, 0.26636, 0.40534, 0.77525, 1.7617");
+                    values ("0.060820, 0.069478, 0.091376, 0.14797, 0.29752, 0.69607, 1.7601", \
+                        "0.065545, 0.074215, 0.096096, 0.15273, 0.30228, 0.70086, 1.7649", \
+                        "0.076403, 0.084998, 0.10688, 0.16355, 0.31332, 0.71189, 1.7760", \
+                        "0.096890, 0.10559, 0.12750, 0.18427, 0.33417, 0.73294, 1.7970", \
+                        "0.12395, 0.13299, 0.15520, 0.21220, 0.36234, 0.76122, 1.8254", \
+                        "0.15255, 0.16284, 0.18615, 0.24319, 0.39347, 0.79271, 1.8569", \
+                        "0.16296, 0.17658, 0.20421, 0.26304, 0.41303, 0.81222, 1.8769");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11514, 0.12394, 0.14278, 0.18182, 0.26885, 0.48828, 1.0717", \
-                        "0.11884, 0.12765, 0.14650, 0.18555, 0.27259, 0.49204, 1.0755", \
-                        "0.12984, 0.13858, 0.15741, 0.19645, 0.28349, 0.50295, 1.0864", \
-                        "0.15820, 0.16692, 0.18567, 0.22473, 0.31185, 0.53136, 1.1149", \
-                        "0.22209, 0.23119, 0.25051, 0.29010, 0.37754, 0.59718, 1.1807", \
-                        "0.32788, 0.33884, 0.36084, 0.40332, 0.49378, 0.71506, 1.2984", \
-                        "0.49536, 0.50951, 0.53755, 0.58742, 0.68210, 0.90463, 1.4905");
+                    values ("0.11352, 0.12191, 0.14023, 0.17893, 0.26614, 0.48666, 1.0733", \
+                        "0.11735, 0.12574, 0.14406, 0.18277, 0.27000, 0.49051, 1.0771", \
+                        "0.12836, 0.13673, 0.15505, 0.19377, 0.28101, 0.50157, 1.0882", \
+                        "0.15671, 0.16503, 0.18331, 0.22206, 0.30938, 0.52996, 1.1166", \
+                        "0.21971, 0.22839, 0.24734, 0.28672, 0.37438, 0.59507, 1.1817", \
+                        "0.32345, 0.33377, 0.35495, 0.39699, 0.48762, 0.71017, 1.2966", \
+                        "0.48801, 0.50131, 0.52822, 0.57696, 0.67149, 0.89514, 1.4844");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023853, 0.033640, 0.060604, 0.13431, 0.33156, 0.85810, 2.2642", \
-                        "0.023779, 0.033627, 0.060690, 0.13434, 0.33149, 0.85802, 2.2643", \
-                        "0.023848, 0.033723, 0.060694, 0.13433, 0.33134, 0.85811, 2.2641", \
-                        "0.025107, 0.034554, 0.061056, 0.13434, 0.33147, 0.85794, 2.2640", \
-                        "0.028500, 0.037269, 0.062680, 0.13509, 0.33162, 0.85819, 2.2641", \
-                        "0.036734, 0.044769, 0.067103, 0.13623, 0.33248, 0.85857, 2.2641", \
-                        "0.051850, 0.060493, 0.080405, 0.14192, 0.33338, 0.85918, 2.2650");
+                    values ("0.028014, 0.038799, 0.068463, 0.14866, 0.36373, 0.93726, 2.4693", \
+                        "0.028011, 0.038802, 0.068464, 0.14869, 0.36370, 0.93741, 2.4693", \
+                        "0.028059, 0.038825, 0.068393, 0.14871, 0.36367, 0.93743, 2.4695", \
+                        "0.029090, 0.039646, 0.068811, 0.14883, 0.36373, 0.93737, 2.4695", \
+                        "0.031972, 0.041843, 0.070050, 0.14933, 0.36399, 0.93735, 2.4695", \
+                        "0.039403, 0.048024, 0.073578, 0.15033, 0.36462, 0.93790, 2.4696", \
+                        "0.053697, 0.062220, 0.084868, 0.15447, 0.36530, 0.93863, 2.4699");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027076, 0.033608, 0.049250, 0.087500, 0.18909, 0.47250, 1.2416", \
-                        "0.027023, 0.033590, 0.049245, 0.087516, 0.18912, 0.47258, 1.2416", \
-                        "0.027019, 0.033590, 0.049275, 0.087507, 0.18914, 0.47247, 1.2416", \
-                        "0.027013, 0.033652, 0.049400, 0.087569, 0.18912, 0.47258, 1.2416", \
-                        "0.029785, 0.036209, 0.051392, 0.088776, 0.18954, 0.47263, 1.2416", \
-                        "0.039415, 0.045757, 0.059866, 0.095737, 0.19517, 0.47463, 1.2414", \
-                        "0.054649, 0.062634, 0.078460, 0.11181, 0.20277, 0.47885, 1.2447");
+                    values ("0.028479, 0.034967, 0.050718, 0.089573, 0.19281, 0.48041, 1.2608", \
+                        "0.028408, 0.034951, 0.050714, 0.089594, 0.19280, 0.48039, 1.2608", \
+                        "0.028398, 0.034925, 0.050777, 0.089570, 0.19279, 0.48033, 1.2609", \
+                        "0.028515, 0.034987, 0.050805, 0.089565, 0.19277, 0.48041, 1.2608", \
+                        "0.031066, 0.037458, 0.052882, 0.090864, 0.19321, 0.48042, 1.2608", \
+                        "0.040079, 0.046206, 0.060600, 0.097100, 0.19872, 0.48260, 1.2608", \
+                        "0.054703, 0.062168, 0.077802, 0.11119, 0.20526, 0.48659, 1.2638");
                 }
             }
         }

@@ -65,7 +65,7 @@ library ("gatelabs__isohi_1__tt_125C_1v80") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.076601;
+            value : 0.076600;
             when : "A&SLEEP";
         }
         pg_pin ("VPWR") {
@@ -92,9 +92,9 @@ library ("gatelabs__isohi_1__tt_125C_1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0020769;
-            rise_capacitance : 0.0020732;
-            fall_capacitance : 0.0020806;
+            capacitance : 0.0021200;
+            rise_capacitance : 0.0021161;
+            fall_capacitance : 0.0021240;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isohi_1__tt_125C_1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0019472;
-            rise_capacitance : 0.0019475;
-            fall_capacitance : 0.0019469;
+            capacitance : 0.0020937;
+            rise_capacitance : 0.0020937;
+            fall_capacitance : 0.0020937;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isohi_1__tt_125C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(SLEEP|A)";
-            max_capacitance : 0.12972;
+            max_capacitance : 0.11590;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isohi_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070657, 0.078601, 0.097819, 0.14595, 0.27180, 0.60607, 1.4978", \
-                        "0.074807, 0.082737, 0.10196, 0.15010, 0.27596, 0.61028, 1.5019", \
-                        "0.084971, 0.092866, 0.11203, 0.16017, 0.28615, 0.62046, 1.5121", \
-                        "0.10764, 0.11555, 0.13462, 0.18273, 0.30875, 0.64326, 1.5350", \
-                        "0.13972, 0.14825, 0.16792, 0.21632, 0.34255, 0.67710, 1.5690", \
-                        "0.17641, 0.18654, 0.20800, 0.25690, 0.38326, 0.71824, 1.6103", \
-                        "0.20706, 0.22019, 0.24647, 0.29867, 0.42550, 0.76105, 1.6535");
+                    values ("0.071191, 0.079489, 0.099913, 0.15162, 0.28729, 0.64784, 1.6097", \
+                        "0.075382, 0.083677, 0.10410, 0.15581, 0.29147, 0.65194, 1.6139", \
+                        "0.085619, 0.093863, 0.11423, 0.16597, 0.30171, 0.66219, 1.6241", \
+                        "0.10783, 0.11610, 0.13639, 0.18809, 0.32391, 0.68464, 1.6465", \
+                        "0.13889, 0.14760, 0.16836, 0.22028, 0.35626, 0.71701, 1.6791", \
+                        "0.17428, 0.18429, 0.20640, 0.25866, 0.39479, 0.75587, 1.7181", \
+                        "0.20267, 0.21539, 0.24151, 0.29625, 0.43267, 0.79421, 1.7568");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12466, 0.13399, 0.15435, 0.19706, 0.29369, 0.53993, 1.1955", \
-                        "0.12865, 0.13800, 0.15835, 0.20106, 0.29769, 0.54395, 1.1996", \
-                        "0.13810, 0.14743, 0.16774, 0.21045, 0.30709, 0.55337, 1.2090", \
-                        "0.15832, 0.16762, 0.18789, 0.23059, 0.32731, 0.57368, 1.2293", \
-                        "0.19610, 0.20598, 0.22738, 0.27146, 0.36880, 0.61524, 1.2709", \
-                        "0.25510, 0.26630, 0.29020, 0.33818, 0.43948, 0.68766, 1.3432", \
-                        "0.35807, 0.37127, 0.39933, 0.45378, 0.56142, 0.81181, 1.4691");
+                    values ("0.12320, 0.13213, 0.15182, 0.19391, 0.29049, 0.53770, 1.1966", \
+                        "0.12756, 0.13650, 0.15619, 0.19829, 0.29488, 0.54211, 1.2010", \
+                        "0.13741, 0.14633, 0.16603, 0.20815, 0.30476, 0.55201, 1.2109", \
+                        "0.15775, 0.16665, 0.18636, 0.22858, 0.32529, 0.57259, 1.2315", \
+                        "0.19499, 0.20454, 0.22541, 0.26908, 0.36647, 0.61382, 1.2727", \
+                        "0.25323, 0.26401, 0.28741, 0.33492, 0.43613, 0.68511, 1.3438", \
+                        "0.35604, 0.36877, 0.39625, 0.45015, 0.55767, 0.80878, 1.4687");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024982, 0.033805, 0.058073, 0.12501, 0.30651, 0.79182, 2.0875", \
-                        "0.024987, 0.033766, 0.058051, 0.12522, 0.30651, 0.79176, 2.0873", \
-                        "0.024951, 0.033775, 0.058067, 0.12515, 0.30678, 0.79164, 2.0874", \
-                        "0.025825, 0.034409, 0.058339, 0.12524, 0.30657, 0.79159, 2.0874", \
-                        "0.029838, 0.037844, 0.060585, 0.12616, 0.30704, 0.79165, 2.0875", \
-                        "0.037967, 0.045401, 0.065997, 0.12837, 0.30789, 0.79229, 2.0877", \
-                        "0.050629, 0.059645, 0.079278, 0.13567, 0.31070, 0.79396, 2.0886");
+                    values ("0.028875, 0.038609, 0.065438, 0.13913, 0.33767, 0.86843, 2.2858", \
+                        "0.028856, 0.038593, 0.065423, 0.13902, 0.33760, 0.86825, 2.2860", \
+                        "0.028858, 0.038603, 0.065386, 0.13912, 0.33746, 0.86833, 2.2860", \
+                        "0.029608, 0.039160, 0.065541, 0.13914, 0.33774, 0.86825, 2.2859", \
+                        "0.032998, 0.041985, 0.067415, 0.13988, 0.33801, 0.86829, 2.2857", \
+                        "0.040263, 0.048688, 0.071849, 0.14128, 0.33864, 0.86873, 2.2857", \
+                        "0.052667, 0.061627, 0.083493, 0.14711, 0.34032, 0.86990, 2.2869");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028641, 0.036067, 0.053766, 0.097221, 0.21414, 0.53954, 1.4190", \
-                        "0.028689, 0.036105, 0.053757, 0.097210, 0.21409, 0.53958, 1.4190", \
-                        "0.028657, 0.036102, 0.053774, 0.097224, 0.21410, 0.53958, 1.4192", \
-                        "0.028749, 0.036203, 0.053874, 0.097312, 0.21415, 0.53942, 1.4194", \
-                        "0.032133, 0.039776, 0.057464, 0.099806, 0.21498, 0.53955, 1.4190", \
-                        "0.038945, 0.047161, 0.065573, 0.10819, 0.22120, 0.54166, 1.4194", \
-                        "0.050220, 0.059530, 0.079558, 0.12256, 0.23125, 0.54598, 1.4217");
+                    values ("0.030498, 0.037886, 0.055715, 0.099918, 0.21859, 0.54891, 1.4423", \
+                        "0.030516, 0.037894, 0.055743, 0.099887, 0.21868, 0.54913, 1.4423", \
+                        "0.030528, 0.037875, 0.055735, 0.099853, 0.21866, 0.54914, 1.4423", \
+                        "0.030632, 0.038061, 0.055812, 0.099943, 0.21866, 0.54881, 1.4423", \
+                        "0.033986, 0.041520, 0.059252, 0.10233, 0.21947, 0.54921, 1.4418", \
+                        "0.040811, 0.048852, 0.067221, 0.11040, 0.22529, 0.55109, 1.4421", \
+                        "0.052164, 0.061207, 0.081030, 0.12443, 0.23520, 0.55498, 1.4444");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isohi_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0084675, 0.0099170, 0.013690, 0.023514, 0.049367, 0.11826, 0.30201", \
-                        "0.0083357, 0.0097825, 0.013555, 0.023355, 0.049143, 0.11813, 0.30187", \
-                        "0.0081687, 0.0096027, 0.013365, 0.023193, 0.049082, 0.11796, 0.30171", \
-                        "0.0080191, 0.0094284, 0.013157, 0.022988, 0.048895, 0.11781, 0.30157", \
-                        "0.0082188, 0.0095915, 0.013269, 0.023060, 0.048977, 0.11794, 0.30173", \
-                        "0.0095187, 0.010853, 0.014460, 0.024176, 0.050072, 0.11904, 0.30286", \
-                        "0.013558, 0.014838, 0.018359, 0.027950, 0.053752, 0.12268, 0.30652");
+                    values ("0.0079773, 0.0094050, 0.013149, 0.022935, 0.048783, 0.11764, 0.30138", \
+                        "0.0078614, 0.0092887, 0.013032, 0.022820, 0.048667, 0.11753, 0.30126", \
+                        "0.0077190, 0.0091392, 0.012873, 0.022664, 0.048523, 0.11739, 0.30113", \
+                        "0.0076080, 0.0090058, 0.012714, 0.022510, 0.048393, 0.11729, 0.30104", \
+                        "0.0078365, 0.0092068, 0.012876, 0.022641, 0.048531, 0.11746, 0.30123", \
+                        "0.0091113, 0.010444, 0.014043, 0.023735, 0.049589, 0.11854, 0.30234", \
+                        "0.013033, 0.014301, 0.017780, 0.027289, 0.053002, 0.12188, 0.30570");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014118, 0.012841, 0.0094046, -0.000024802, -0.025649, -0.094387, -0.27807", \
-                        "0.013972, 0.012692, 0.0092543, -0.00017877, -0.025802, -0.094505, -0.27822", \
-                        "0.013796, 0.012519, 0.0090734, -0.00036281, -0.025984, -0.094716, -0.27839", \
-                        "0.013634, 0.012346, 0.0088843, -0.00054894, -0.026156, -0.094873, -0.27854", \
-                        "0.013649, 0.012322, 0.0088113, -0.00064766, -0.026225, -0.094909, -0.27857", \
-                        "0.014528, 0.013164, 0.0095793, 0.000055226, -0.025522, -0.094180, -0.27781", \
-                        "0.018220, 0.016775, 0.013077, 0.0034347, -0.022212, -0.090862, -0.27447");
+                    values ("0.013810, 0.012505, 0.0089694, -0.00063214, -0.026399, -0.095210, -0.27892", \
+                        "0.013713, 0.012407, 0.0088711, -0.00072603, -0.026490, -0.095299, -0.27901", \
+                        "0.013599, 0.012288, 0.0087522, -0.00083894, -0.026596, -0.095404, -0.27912", \
+                        "0.013468, 0.012153, 0.0086175, -0.00095450, -0.026690, -0.095486, -0.27919", \
+                        "0.013492, 0.012152, 0.0085963, -0.00096237, -0.026668, -0.095446, -0.27915", \
+                        "0.014377, 0.013002, 0.0093931, -0.00020180, -0.025902, -0.094671, -0.27837", \
+                        "0.018017, 0.016585, 0.012887, 0.0031982, -0.022564, -0.091370, -0.27510");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isohi_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070657, 0.078601, 0.097819, 0.14595, 0.27180, 0.60607, 1.4978", \
-                        "0.074807, 0.082737, 0.10196, 0.15010, 0.27596, 0.61028, 1.5019", \
-                        "0.084971, 0.092866, 0.11203, 0.16017, 0.28615, 0.62046, 1.5121", \
-                        "0.10764, 0.11555, 0.13462, 0.18273, 0.30875, 0.64326, 1.5350", \
-                        "0.13972, 0.14825, 0.16792, 0.21632, 0.34255, 0.67710, 1.5690", \
-                        "0.17641, 0.18654, 0.20800, 0.25690, 0.38326, 0.71824, 1.6103", \
-                        "0.20706, 0.22019, 0.24647, 0.29867, 0.42550, 0.76105, 1.6535");
+                    values ("0.071191, 0.079489, 0.099913, 0.15162, 0.28729, 0.64784, 1.6097", \
+                        "0.075382, 0.083677, 0.10410, 0.15581, 0.29147, 0.65194, 1.6139", \
+                        "0.085619, 0.093863, 0.11423, 0.16597, 0.30171, 0.66219, 1.6241", \
+                        "0.10783, 0.11610, 0.13639, 0.18809, 0.32391, 0.68464, 1.6465", \
+                        "0.13889, 0.14760, 0.16836, 0.22028, 0.35626, 0.71701, 1.6791", \
+                        "0.17428, 0.18429, 0.20640, 0.25866, 0.39479, 0.75587, 1.7181", \
+                        "0.20267, 0.21539, 0.24151, 0.29625, 0.43267, 0.79421, 1.7568");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12466, 0.13399, 0.15435, 0.19706, 0.29369, 0.53993, 1.1955", \
-                        "0.12865, 0.13800, 0.15835, 0.20106, 0.29769, 0.54395, 1.1996", \
-                        "0.13810, 0.14743, 0.16774, 0.21045, 0.30709, 0.55337, 1.2090", \
-                        "0.15832, 0.16762, 0.18789, 0.23059, 0.32731, 0.57368, 1.2293", \
-                        "0.19610, 0.20598, 0.22738, 0.27146, 0.36880, 0.61524, 1.2709", \
-                        "0.25510, 0.26630, 0.29020, 0.33818, 0.43948, 0.68766, 1.3432", \
-                        "0.35807, 0.37127, 0.39933, 0.45378, 0.56142, 0.81181, 1.4691");
+                    values ("0.12320, 0.13213, 0.15182, 0.19391, 0.29049, 0.53770, 1.1966", \
+                        "0.12756, 0.13650, 0.15619, 0.19829, 0.29488, 0.54211, 1.2010", \
+                        "0.13741, 0.14633, 0.16603, 0.20815, 0.30476, 0.55201, 1.2109", \
+                        "0.15775, 0.16665, 0.18636, 0.22858, 0.32529, 0.57259, 1.2315", \
+                        "0.19499, 0.20454, 0.22541, 0.26908, 0.36647, 0.61382, 1.2727", \
+                        "0.25323, 0.26401, 0.28741, 0.33492, 0.43613, 0.68511, 1.3438", \
+                        "0.35604, 0.36877, 0.39625, 0.45015, 0.55767, 0.80878, 1.4687");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024982, 0.033805, 0.058073, 0.12501, 0.30651, 0.79182, 2.0875", \
-                        "0.024987, 0.033766, 0.058051, 0.12522, 0.30651, 0.79176, 2.0873", \
-                        "0.024951, 0.033775, 0.058067, 0.12515, 0.30678, 0.79164, 2.0874", \
-                        "0.025825, 0.034409, 0.058339, 0.12524, 0.30657, 0.79159, 2.0874", \
-                        "0.029838, 0.037844, 0.060585, 0.12616, 0.30704, 0.79165, 2.0875", \
-                        "0.037967, 0.045401, 0.065997, 0.12837, 0.30789, 0.79229, 2.0877", \
-                        "0.050629, 0.059645, 0.079278, 0.13567, 0.31070, 0.79396, 2.0886");
+                    values ("0.028875, 0.038609, 0.065438, 0.13913, 0.33767, 0.86843, 2.2858", \
+                        "0.028856, 0.038593, 0.065423, 0.13902, 0.33760, 0.86825, 2.2860", \
+                        "0.028858, 0.038603, 0.065386, 0.13912, 0.33746, 0.86833, 2.2860", \
+                        "0.029608, 0.039160, 0.065541, 0.13914, 0.33774, 0.86825, 2.2859", \
+                        "0.032998, 0.041985, 0.067415, 0.13988, 0.33801, 0.86829, 2.2857", \
+                        "0.040263, 0.048688, 0.071849, 0.14128, 0.33864, 0.86873, 2.2857", \
+                        "0.052667, 0.061627, 0.083493, 0.14711, 0.34032, 0.86990, 2.2869");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028641, 0.036067, 0.053766, 0.097221, 0.21414, 0.53954, 1.4190", \
-                        "0.028689, 0.036105, 0.053757, 0.097210, 0.21409, 0.53958, 1.4190", \
-                        "0.028657, 0.036102, 0.053774, 0.097224, 0.21410, 0.53958, 1.4192", \
-                        "0.028749, 0.036203, 0.053874, 0.097312, 0.21415, 0.53942, 1.4194", \
-                        "0.032133, 0.039776, 0.057464, 0.099806, 0.21498, 0.53955, 1.4190", \
-                        "0.038945, 0.047161, 0.065573, 0.10819, 0.22120, 0.54166, 1.4194", \
-                        "0.050220, 0.059530, 0.079558, 0.12256, 0.23125, 0.54598, 1.4217");
+                    values ("0.030498, 0.037886, 0.055715, 0.099918, 0.21859, 0.54891, 1.4423", \
+                        "0.030516, 0.037894, 0.055743, 0.099887, 0.21868, 0.54913, 1.4423", \
+                        "0.030528, 0.037875, 0.055735, 0.099853, 0.21866, 0.54914, 1.4423", \
+                        "0.030632, 0.038061, 0.055812, 0.099943, 0.21866, 0.54881, 1.4423", \
+                        "0.033986, 0.041520, 0.059252, 0.10233, 0.21947, 0.54921, 1.4418", \
+                        "0.040811, 0.048852, 0.067221, 0.11040, 0.22529, 0.55109, 1.4421", \
+                        "0.052164, 0.061207, 0.081030, 0.12443, 0.23520, 0.55498, 1.4444");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isohi_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060915, 0.068727, 0.087709, 0.13548, 0.26100, 0.59495, 1.4865", \
-                        "0.065268, 0.073073, 0.092049, 0.13983, 0.26538, 0.59925, 1.4908", \
-                        "0.075357, 0.083106, 0.10201, 0.14987, 0.27552, 0.60952, 1.5010", \
-                        "0.094985, 0.10290, 0.12193, 0.16981, 0.29557, 0.62972, 1.5213", \
-                        "0.11986, 0.12854, 0.14832, 0.19655, 0.32257, 0.65687, 1.5485", \
-                        "0.14520, 0.15584, 0.17799, 0.22718, 0.35321, 0.68802, 1.5797", \
-                        "0.15597, 0.17000, 0.19824, 0.25245, 0.37989, 0.71534, 1.6073");
+                    values ("0.062068, 0.070214, 0.090316, 0.14160, 0.27681, 0.63709, 1.5987", \
+                        "0.066442, 0.074561, 0.094681, 0.14594, 0.28120, 0.64148, 1.6032", \
+                        "0.076497, 0.084568, 0.10464, 0.15601, 0.29131, 0.65165, 1.6134", \
+                        "0.095330, 0.10354, 0.12376, 0.17517, 0.31073, 0.67112, 1.6328", \
+                        "0.11884, 0.12765, 0.14842, 0.20016, 0.33597, 0.69645, 1.6583", \
+                        "0.14239, 0.15282, 0.17544, 0.22782, 0.36373, 0.72458, 1.6864", \
+                        "0.14990, 0.16354, 0.19150, 0.24774, 0.38464, 0.74600, 1.7082");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10796, 0.11731, 0.13764, 0.18033, 0.27698, 0.52326, 1.1789", \
-                        "0.11091, 0.12025, 0.14058, 0.18327, 0.27992, 0.52623, 1.1818", \
-                        "0.11999, 0.12929, 0.14957, 0.19226, 0.28893, 0.53526, 1.1909", \
-                        "0.14421, 0.15346, 0.17365, 0.21635, 0.31312, 0.55949, 1.2152", \
-                        "0.19243, 0.20214, 0.22330, 0.26746, 0.36490, 0.61133, 1.2670", \
-                        "0.26520, 0.27635, 0.29951, 0.34601, 0.44645, 0.69517, 1.3507", \
-                        "0.38264, 0.39575, 0.42315, 0.47506, 0.57910, 0.82860, 1.4870");
+                    values ("0.10700, 0.11596, 0.13576, 0.17808, 0.27490, 0.52226, 1.1812", \
+                        "0.11003, 0.11896, 0.13876, 0.18109, 0.27793, 0.52535, 1.1843", \
+                        "0.11909, 0.12805, 0.14783, 0.19017, 0.28702, 0.53441, 1.1934", \
+                        "0.14328, 0.15217, 0.17191, 0.21428, 0.31120, 0.55866, 1.2177", \
+                        "0.19033, 0.19971, 0.22042, 0.26434, 0.36198, 0.60947, 1.2684", \
+                        "0.26195, 0.27247, 0.29493, 0.34088, 0.44134, 0.69130, 1.3499", \
+                        "0.37859, 0.39122, 0.41760, 0.46848, 0.57223, 0.82265, 1.4843");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024017, 0.032822, 0.057280, 0.12466, 0.30635, 0.79145, 2.0872", \
-                        "0.024036, 0.032856, 0.057291, 0.12465, 0.30634, 0.79150, 2.0872", \
-                        "0.024082, 0.032950, 0.057318, 0.12467, 0.30636, 0.79149, 2.0873", \
-                        "0.025844, 0.034288, 0.057961, 0.12478, 0.30621, 0.79152, 2.0872", \
-                        "0.030496, 0.038359, 0.060627, 0.12596, 0.30650, 0.79126, 2.0872", \
-                        "0.039597, 0.047417, 0.067527, 0.12872, 0.30776, 0.79212, 2.0872", \
-                        "0.054328, 0.064002, 0.084266, 0.13917, 0.31127, 0.79404, 2.0882");
+                    values ("0.027811, 0.037576, 0.064561, 0.13850, 0.33731, 0.86809, 2.2854", \
+                        "0.027773, 0.037586, 0.064500, 0.13830, 0.33731, 0.86812, 2.2857", \
+                        "0.027809, 0.037653, 0.064507, 0.13835, 0.33733, 0.86811, 2.2857", \
+                        "0.029407, 0.038887, 0.065213, 0.13842, 0.33730, 0.86789, 2.2854", \
+                        "0.033370, 0.042259, 0.067286, 0.13969, 0.33762, 0.86810, 2.2854", \
+                        "0.041897, 0.050287, 0.073036, 0.14154, 0.33821, 0.86839, 2.2857", \
+                        "0.056006, 0.065930, 0.087924, 0.15012, 0.34127, 0.86978, 2.2863");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028645, 0.036076, 0.053740, 0.097233, 0.21410, 0.53948, 1.4190", \
-                        "0.028643, 0.036073, 0.053778, 0.097227, 0.21413, 0.53946, 1.4190", \
-                        "0.028683, 0.036158, 0.053792, 0.097260, 0.21409, 0.53947, 1.4195", \
-                        "0.028776, 0.036286, 0.053950, 0.097329, 0.21414, 0.53968, 1.4189", \
-                        "0.032490, 0.039913, 0.057655, 0.10022, 0.21515, 0.53974, 1.4189", \
-                        "0.040625, 0.048093, 0.065057, 0.10665, 0.22123, 0.54250, 1.4191", \
-                        "0.052662, 0.061262, 0.079461, 0.11924, 0.22744, 0.54602, 1.4231");
+                    values ("0.030514, 0.037857, 0.055635, 0.099743, 0.21863, 0.54907, 1.4423", \
+                        "0.030498, 0.037827, 0.055606, 0.099732, 0.21862, 0.54890, 1.4424", \
+                        "0.030494, 0.037900, 0.055626, 0.099788, 0.21862, 0.54899, 1.4422", \
+                        "0.030611, 0.037956, 0.055776, 0.099800, 0.21860, 0.54910, 1.4421", \
+                        "0.034090, 0.041510, 0.059413, 0.10281, 0.21969, 0.54923, 1.4423", \
+                        "0.041586, 0.048929, 0.065896, 0.10840, 0.22532, 0.55204, 1.4422", \
+                        "0.053378, 0.061709, 0.079427, 0.11996, 0.23095, 0.55517, 1.4462");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isohi_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0070260, 0.0084879, 0.012281, 0.022081, 0.047907, 0.11675, 0.30045", \
-                        "0.0069404, 0.0084031, 0.012195, 0.022003, 0.047833, 0.11667, 0.30038", \
-                        "0.0067508, 0.0081966, 0.011973, 0.021796, 0.047685, 0.11650, 0.30025", \
-                        "0.0065843, 0.0079961, 0.011740, 0.021565, 0.047459, 0.11635, 0.30008", \
-                        "0.0068115, 0.0081881, 0.011876, 0.021681, 0.047591, 0.11653, 0.30027", \
-                        "0.0081989, 0.0095371, 0.013156, 0.022880, 0.048786, 0.11773, 0.30152", \
-                        "0.012349, 0.013642, 0.017164, 0.026763, 0.052573, 0.12149, 0.30531");
+                    values ("0.0064390, 0.0078844, 0.011636, 0.021398, 0.047207, 0.11603, 0.29973", \
+                        "0.0063645, 0.0078086, 0.011561, 0.021328, 0.047138, 0.11596, 0.29966", \
+                        "0.0061926, 0.0076209, 0.011364, 0.021149, 0.046981, 0.11581, 0.29952", \
+                        "0.0060375, 0.0074419, 0.011165, 0.020961, 0.046828, 0.11569, 0.29940", \
+                        "0.0062740, 0.0076487, 0.011326, 0.021102, 0.046985, 0.11589, 0.29962", \
+                        "0.0076220, 0.0089513, 0.012555, 0.022250, 0.048108, 0.11703, 0.30080", \
+                        "0.011684, 0.012952, 0.016424, 0.025900, 0.051568, 0.12041, 0.30419");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011746, 0.010470, 0.0070260, -0.0024148, -0.028033, -0.096764, -0.28044", \
-                        "0.011584, 0.010319, 0.0068727, -0.0025806, -0.028186, -0.096915, -0.28059", \
-                        "0.011447, 0.010169, 0.0067210, -0.0027269, -0.028342, -0.097090, -0.28073", \
-                        "0.011439, 0.010138, 0.0066565, -0.0027869, -0.028374, -0.097062, -0.28073", \
-                        "0.011883, 0.010538, 0.0070022, -0.0024745, -0.028045, -0.096697, -0.28034", \
-                        "0.013388, 0.011995, 0.0083806, -0.0011757, -0.026768, -0.095412, -0.27902", \
-                        "0.017425, 0.015957, 0.012220, 0.0025421, -0.023129, -0.091786, -0.27538");
+                    values ("0.011653, 0.010355, 0.0068449, -0.0026912, -0.028385, -0.097155, -0.28084", \
+                        "0.011515, 0.010218, 0.0067106, -0.0028226, -0.028515, -0.097278, -0.28097", \
+                        "0.011392, 0.010089, 0.0065781, -0.0029522, -0.028639, -0.097398, -0.28109", \
+                        "0.011399, 0.010084, 0.0065597, -0.0029676, -0.028639, -0.097386, -0.28107", \
+                        "0.011849, 0.010504, 0.0069370, -0.0026113, -0.028272, -0.096998, -0.28068", \
+                        "0.013338, 0.011952, 0.0083228, -0.0012841, -0.026977, -0.095721, -0.27939", \
+                        "0.017318, 0.015867, 0.012145, 0.0024306, -0.023343, -0.092147, -0.27587");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isohi_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060915, 0.068727, 0.087709, 0.13548, 0.26100, 0.59495, 1.4865", \
-                        "0.065268, 0.073073, 0.092049, 0.13983, 0.26538, 0.59925, 1.4908", \
-                        "0.075357, 0.083106, 0.10201, 0.14987, 0.27552, 0.60952, 1.5010", \
-                        "0.094985, 0.10290, 0.12193, 0.16981, 0.29557, 0.62972, 1.5213", \
-                        "0.11986, 0.12854, 0.14832, 0.19655, 0.32257, 0.65687, 1.5485", \
-                        "0.14520, 0.15584, 0.17799, 0.22718, 0.35321, 0.68802, 1.5797", \
-                        "0.15597, 0.17000, 0.19824, 0.25245, 0.37989, 0.71534, 1.6073");
+                    values ("0.062068, 0.070214, 0.090316, 0.14160, 0.27681, 0.63709, 1.5987", \
+                        "0.066442, 0.074561, 0.094681, 0.14594, 0.28120, 0.64148, 1.6032", \
+                        "0.076497, 0.084568, 0.10464, 0.15601, 0.29131, 0.65165, 1.6134", \
+                        "0.095330, 0.10354, 0.12376, 0.17517, 0.31073, 0.67112, 1.6328", \
+                        "0.11884, 0.12765, 0.14842, 0.20016, 0.33597, 0.69645, 1.6583", \
+                        "0.14239, 0.15282, 0.17544, 0.22782, 0.36373, 0.72458, 1.6864", \
+                        "0.14990, 0.16354, 0.19150, 0.24774, 0.38464, 0.74600, 1.7082");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10796, 0.11731, 0.13764, 0.18033, 0.27698, 0.52326, 1.1789", \
-                        "0.11091, 0.12025, 0.14058, 0.18327, 0.27992, 0.52623, 1.1818", \
-                        "0.11999, 0.12929, 0.14957, 0.19226, 0.28893, 0.53526, 1.1909", \
-                        "0.14421, 0.15346, 0.17365, 0.21635, 0.31312, 0.55949, 1.2152", \
-                        "0.19243, 0.20214, 0.22330, 0.26746, 0.36490, 0.61133, 1.2670", \
-                        "0.26520, 0.27635, 0.29951, 0.34601, 0.44645, 0.69517, 1.3507", \
-                        "0.38264, 0.39575, 0.42315, 0.47506, 0.57910, 0.82860, 1.4870");
+                    values ("0.10700, 0.11596, 0.13576, 0.17808, 0.27490, 0.52226, 1.1812", \
+                        "0.11003, 0.11896, 0.13876, 0.18109, 0.27793, 0.52535, 1.1843", \
+                        "0.11909, 0.12805, 0.14783, 0.19017, 0.28702, 0.53441, 1.1934", \
+                        "0.14328, 0.15217, 0.17191, 0.21428, 0.31120, 0.55866, 1.2177", \
+                        "0.19033, 0.19971, 0.22042, 0.26434, 0.36198, 0.60947, 1.2684", \
+                        "0.26195, 0.27247, 0.29493, 0.34088, 0.44134, 0.69130, 1.3499", \
+                        "0.37859, 0.39122, 0.41760, 0.46848, 0.57223, 0.82265, 1.4843");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024017, 0.032822, 0.057280, 0.12466, 0.30635, 0.79145, 2.0872", \
-                        "0.024036, 0.032856, 0.057291, 0.12465, 0.30634, 0.79150, 2.0872", \
-                        "0.024082, 0.032950, 0.057318, 0.12467, 0.30636, 0.79149, 2.0873", \
-                        "0.025844, 0.034288, 0.057961, 0.12478, 0.30621, 0.79152, 2.0872", \
-                        "0.030496, 0.038359, 0.060627, 0.12596, 0.30650, 0.79126, 2.0872", \
-                        "0.039597, 0.047417, 0.067527, 0.12872, 0.30776, 0.79212, 2.0872", \
-                        "0.054328, 0.064002, 0.084266, 0.13917, 0.31127, 0.79404, 2.0882");
+                    values ("0.027811, 0.037576, 0.064561, 0.13850, 0.33731, 0.86809, 2.2854", \
+                        "0.027773, 0.037586, 0.064500, 0.13830, 0.33731, 0.86812, 2.2857", \
+                        "0.027809, 0.037653, 0.064507, 0.13835, 0.33733, 0.86811, 2.2857", \
+                        "0.029407, 0.038887, 0.065213, 0.13842, 0.33730, 0.86789, 2.2854", \
+                        "0.033370, 0.042259, 0.067286, 0.13969, 0.33762, 0.86810, 2.2854", \
+                        "0.041897, 0.050287, 0.073036, 0.14154, 0.33821, 0.86839, 2.2857", \
+                        "0.056006, 0.065930, 0.087924, 0.15012, 0.34127, 0.86978, 2.2863");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028645, 0.036076, 0.053740, 0.097233, 0.21410, 0.53948, 1.4190", \
-                        "0.028643, 0.036073, 0.053778, 0.097227, 0.21413, 0.53946, 1.4190", \
-                        "0.028683, 0.036158, 0.053792, 0.097260, 0.21409, 0.53947, 1.4195", \
-                        "0.028776, 0.036286, 0.053950, 0.097329, 0.21414, 0.53968, 1.4189", \
-                        "0.032490, 0.039913, 0.057655, 0.10022, 0.21515, 0.53974, 1.4189", \
-                        "0.040625, 0.048093, 0.065057, 0.10665, 0.22123, 0.54250, 1.4191", \
-                        "0.052662, 0.061262, 0.079461, 0.11924, 0.22744, 0.54602, 1.4231");
+                    values ("0.030514, 0.037857, 0.055635, 0.099743, 0.21863, 0.54907, 1.4423", \
+                        "0.030498, 0.037827, 0.055606, 0.099732, 0.21862, 0.54890, 1.4424", \
+                        "0.030494, 0.037900, 0.055626, 0.099788, 0.21862, 0.54899, 1.4422", \
+                        "0.030611, 0.037956, 0.055776, 0.099800, 0.21860, 0.54910, 1.4421", \
+                        "0.034090, 0.041510, 0.059413, 0.10281, 0.21969, 0.54923, 1.4423", \
+                        "0.041586, 0.048929, 0.065896, 0.10840, 0.22532, 0.55204, 1.4422", \
+                        "0.053378, 0.061709, 0.079427, 0.11996, 0.23095, 0.55517, 1.4462");
                 }
             }
         }

@@ -57,15 +57,15 @@ library ("gatelabs__isohi_1__tt_n40C_1v80") {
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0091189;
+            value : 0.0091191;
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.010695;
+            value : 0.010696;
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0091189;
+            value : 0.0091191;
             when : "A&SLEEP";
         }
         pg_pin ("VPWR") {
@@ -92,9 +92,9 @@ library ("gatelabs__isohi_1__tt_n40C_1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0019497;
-            rise_capacitance : 0.0019457;
-            fall_capacitance : 0.0019536;
+            capacitance : 0.0019930;
+            rise_capacitance : 0.0019887;
+            fall_capacitance : 0.0019973;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isohi_1__tt_n40C_1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0018312;
-            rise_capacitance : 0.0018315;
-            fall_capacitance : 0.0018309;
+            capacitance : 0.0019777;
+            rise_capacitance : 0.0019780;
+            fall_capacitance : 0.0019774;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isohi_1__tt_n40C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(SLEEP|A)";
-            max_capacitance : 0.11007;
+            max_capacitance : 0.099090;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isohi_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064601, 0.073447, 0.095920, 0.15390, 0.30667, 0.71299, 1.7973", \
-                        "0.069525, 0.078346, 0.10082, 0.15886, 0.31153, 0.71789, 1.8021", \
-                        "0.081175, 0.089929, 0.11230, 0.17037, 0.32320, 0.72957, 1.8138", \
-                        "0.10622, 0.11496, 0.13722, 0.19526, 0.34833, 0.75485, 1.8393", \
-                        "0.14372, 0.15270, 0.17510, 0.23330, 0.38640, 0.79314, 1.8777", \
-                        "0.19310, 0.20288, 0.22577, 0.28373, 0.43700, 0.84410, 1.9287", \
-                        "0.24270, 0.25517, 0.28080, 0.33915, 0.49200, 0.89906, 1.9840");
+                    values ("0.066097, 0.075463, 0.099531, 0.16192, 0.32650, 0.76491, 1.9350", \
+                        "0.071035, 0.080404, 0.10439, 0.16679, 0.33147, 0.76986, 1.9399", \
+                        "0.082703, 0.092013, 0.11594, 0.17835, 0.34311, 0.78159, 1.9516", \
+                        "0.10711, 0.11642, 0.14028, 0.20277, 0.36763, 0.80624, 1.9764", \
+                        "0.14334, 0.15279, 0.17677, 0.23930, 0.40436, 0.84313, 2.0134", \
+                        "0.19077, 0.20079, 0.22510, 0.28752, 0.45268, 0.89168, 2.0620", \
+                        "0.23747, 0.24972, 0.27609, 0.33873, 0.50374, 0.94283, 2.1134");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13958, 0.14793, 0.16562, 0.20206, 0.28222, 0.48230, 1.0136", \
-                        "0.14475, 0.15308, 0.17077, 0.20721, 0.28735, 0.48744, 1.0188", \
-                        "0.15844, 0.16675, 0.18441, 0.22083, 0.30100, 0.50107, 1.0324", \
-                        "0.18970, 0.19797, 0.21561, 0.25203, 0.33222, 0.53235, 1.0637", \
-                        "0.25936, 0.26767, 0.28535, 0.32189, 0.40219, 0.60240, 1.1337", \
-                        "0.39626, 0.40559, 0.42507, 0.46414, 0.54684, 0.74761, 1.2789", \
-                        "0.64679, 0.65843, 0.68188, 0.72674, 0.81483, 1.0181, 1.5503");
+                    values ("0.13624, 0.14413, 0.16124, 0.19717, 0.27738, 0.47848, 1.0128", \
+                        "0.14191, 0.14981, 0.16691, 0.20285, 0.28307, 0.48415, 1.0186", \
+                        "0.15611, 0.16399, 0.18108, 0.21703, 0.29726, 0.49832, 1.0327", \
+                        "0.18770, 0.19554, 0.21263, 0.24860, 0.32885, 0.52992, 1.0643", \
+                        "0.25717, 0.26512, 0.28233, 0.31850, 0.39889, 0.60000, 1.1345", \
+                        "0.39314, 0.40207, 0.42108, 0.45983, 0.54263, 0.74437, 1.2788", \
+                        "0.64065, 0.65173, 0.67467, 0.71927, 0.80757, 1.0118, 1.5469");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024869, 0.035719, 0.065363, 0.14541, 0.35934, 0.93095, 2.4574", \
-                        "0.024870, 0.035710, 0.065333, 0.14535, 0.35958, 0.93098, 2.4575", \
-                        "0.024831, 0.035641, 0.065318, 0.14541, 0.35943, 0.93085, 2.4575", \
-                        "0.025340, 0.035956, 0.065398, 0.14541, 0.35947, 0.93107, 2.4572", \
-                        "0.027219, 0.037442, 0.066271, 0.14580, 0.35957, 0.93116, 2.4573", \
-                        "0.032328, 0.041425, 0.068211, 0.14633, 0.36038, 0.93122, 2.4575", \
-                        "0.043909, 0.052465, 0.075579, 0.14860, 0.36095, 0.93229, 2.4582");
+                    values ("0.029510, 0.041305, 0.073581, 0.16052, 0.39289, 1.0131, 2.6700", \
+                        "0.029530, 0.041379, 0.073631, 0.16037, 0.39268, 1.0133, 2.6699", \
+                        "0.029510, 0.041349, 0.073604, 0.16037, 0.39274, 1.0132, 2.6701", \
+                        "0.029759, 0.041555, 0.073675, 0.16054, 0.39267, 1.0133, 2.6699", \
+                        "0.031343, 0.042659, 0.074291, 0.16090, 0.39308, 1.0133, 2.6700", \
+                        "0.035470, 0.045826, 0.075795, 0.16128, 0.39359, 1.0135, 2.6701", \
+                        "0.046129, 0.055615, 0.081646, 0.16282, 0.39366, 1.0142, 2.6706");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025789, 0.031806, 0.046189, 0.080949, 0.17203, 0.42620, 1.1182", \
-                        "0.025795, 0.031807, 0.046163, 0.080959, 0.17203, 0.42620, 1.1183", \
-                        "0.025784, 0.031811, 0.046169, 0.080960, 0.17202, 0.42620, 1.1183", \
-                        "0.025755, 0.031832, 0.046209, 0.080978, 0.17202, 0.42618, 1.1183", \
-                        "0.026358, 0.032366, 0.046618, 0.081170, 0.17210, 0.42619, 1.1183", \
-                        "0.031198, 0.037439, 0.051986, 0.086302, 0.17545, 0.42693, 1.1183", \
-                        "0.042311, 0.048978, 0.064363, 0.098593, 0.18435, 0.43111, 1.1195");
+                    values ("0.026899, 0.032900, 0.047457, 0.082750, 0.17514, 0.43273, 1.1343", \
+                        "0.026954, 0.032908, 0.047469, 0.082746, 0.17514, 0.43272, 1.1343", \
+                        "0.026931, 0.032907, 0.047465, 0.082736, 0.17513, 0.43271, 1.1342", \
+                        "0.026943, 0.032912, 0.047450, 0.082739, 0.17513, 0.43270, 1.1342", \
+                        "0.027571, 0.033489, 0.047831, 0.082927, 0.17520, 0.43269, 1.1342", \
+                        "0.032239, 0.038341, 0.053033, 0.087891, 0.17850, 0.43344, 1.1342", \
+                        "0.042854, 0.049680, 0.065158, 0.099968, 0.18716, 0.43729, 1.1355");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isohi_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0077739, 0.0092221, 0.012988, 0.022784, 0.048634, 0.11748, 0.30123", \
-                        "0.0076802, 0.0091279, 0.012888, 0.022690, 0.048531, 0.11737, 0.30114", \
-                        "0.0075486, 0.0089753, 0.012714, 0.022519, 0.048407, 0.11727, 0.30101", \
-                        "0.0073088, 0.0087257, 0.012454, 0.022267, 0.048184, 0.11708, 0.30085", \
-                        "0.0070620, 0.0084701, 0.012179, 0.021978, 0.047901, 0.11684, 0.30063", \
-                        "0.0069035, 0.0083005, 0.011993, 0.021768, 0.047680, 0.11666, 0.30048", \
-                        "0.0069026, 0.0082896, 0.011966, 0.021717, 0.047632, 0.11660, 0.30046");
+                    values ("0.0072730, 0.0086977, 0.012424, 0.022182, 0.048013, 0.11685, 0.30058", \
+                        "0.0071936, 0.0086161, 0.012340, 0.022100, 0.047934, 0.11677, 0.30050", \
+                        "0.0070720, 0.0084846, 0.012197, 0.021964, 0.047814, 0.11666, 0.30039", \
+                        "0.0068748, 0.0082791, 0.011982, 0.021755, 0.047633, 0.11650, 0.30024", \
+                        "0.0066709, 0.0080667, 0.011757, 0.021521, 0.047417, 0.11632, 0.30008", \
+                        "0.0065394, 0.0079271, 0.011607, 0.021356, 0.047241, 0.11618, 0.29997", \
+                        "0.0065582, 0.0079386, 0.011605, 0.021337, 0.047217, 0.11615, 0.29998");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012831, 0.011582, 0.0081730, -0.0012751, -0.026927, -0.095685, -0.27937", \
-                        "0.012687, 0.011438, 0.0080186, -0.0014269, -0.027077, -0.095832, -0.27952", \
-                        "0.012535, 0.011301, 0.0078687, -0.0015800, -0.027230, -0.095988, -0.27967", \
-                        "0.012429, 0.011175, 0.0077433, -0.0017090, -0.027347, -0.096104, -0.27976", \
-                        "0.012319, 0.011051, 0.0075994, -0.0018502, -0.027454, -0.096178, -0.27985", \
-                        "0.012211, 0.010924, 0.0074475, -0.0019952, -0.027573, -0.096257, -0.27992", \
-                        "0.012127, 0.010822, 0.0073113, -0.0021585, -0.027707, -0.096347, -0.27997");
+                    values ("0.012548, 0.011266, 0.0077531, -0.0018361, -0.027597, -0.096406, -0.28011", \
+                        "0.012457, 0.011173, 0.0076601, -0.0019258, -0.027685, -0.096491, -0.28020", \
+                        "0.012361, 0.011077, 0.0075636, -0.0020193, -0.027775, -0.096580, -0.28029", \
+                        "0.012282, 0.010995, 0.0074809, -0.0020921, -0.027837, -0.096639, -0.28035", \
+                        "0.012197, 0.010904, 0.0073954, -0.0021493, -0.027866, -0.096655, -0.28036", \
+                        "0.012118, 0.010814, 0.0072994, -0.0022240, -0.027897, -0.096664, -0.28036", \
+                        "0.012047, 0.010731, 0.0071963, -0.0023238, -0.027961, -0.096683, -0.28037");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isohi_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064601, 0.073447, 0.095920, 0.15390, 0.30667, 0.71299, 1.7973", \
-                        "0.069525, 0.078346, 0.10082, 0.15886, 0.31153, 0.71789, 1.8021", \
-                        "0.081175, 0.089929, 0.11230, 0.17037, 0.32320, 0.72957, 1.8138", \
-                        "0.10622, 0.11496, 0.13722, 0.19526, 0.34833, 0.75485, 1.8393", \
-                        "0.14372, 0.15270, 0.17510, 0.23330, 0.38640, 0.79314, 1.8777", \
-                        "0.19310, 0.20288, 0.22577, 0.28373, 0.43700, 0.84410, 1.9287", \
-                        "0.24270, 0.25517, 0.28080, 0.33915, 0.49200, 0.89906, 1.9840");
+                    values ("0.066097, 0.075463, 0.099531, 0.16192, 0.32650, 0.76491, 1.9350", \
+                        "0.071035, 0.080404, 0.10439, 0.16679, 0.33147, 0.76986, 1.9399", \
+                        "0.082703, 0.092013, 0.11594, 0.17835, 0.34311, 0.78159, 1.9516", \
+                        "0.10711, 0.11642, 0.14028, 0.20277, 0.36763, 0.80624, 1.9764", \
+                        "0.14334, 0.15279, 0.17677, 0.23930, 0.40436, 0.84313, 2.0134", \
+                        "0.19077, 0.20079, 0.22510, 0.28752, 0.45268, 0.89168, 2.0620", \
+                        "0.23747, 0.24972, 0.27609, 0.33873, 0.50374, 0.94283, 2.1134");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13958, 0.14793, 0.16562, 0.20206, 0.28222, 0.48230, 1.0136", \
-                        "0.14475, 0.15308, 0.17077, 0.20721, 0.28735, 0.48744, 1.0188", \
-                        "0.15844, 0.16675, 0.18441, 0.22083, 0.30100, 0.50107, 1.0324", \
-                        "0.18970, 0.19797, 0.21561, 0.25203, 0.33222, 0.53235, 1.0637", \
-                        "0.25936, 0.26767, 0.28535, 0.32189, 0.40219, 0.60240, 1.1337", \
-                        "0.39626, 0.40559, 0.42507, 0.46414, 0.54684, 0.74761, 1.2789", \
-                        "0.64679, 0.65843, 0.68188, 0.72674, 0.81483, 1.0181, 1.5503");
+                    values ("0.13624, 0.14413, 0.16124, 0.19717, 0.27738, 0.47848, 1.0128", \
+                        "0.14191, 0.14981, 0.16691, 0.20285, 0.28307, 0.48415, 1.0186", \
+                        "0.15611, 0.16399, 0.18108, 0.21703, 0.29726, 0.49832, 1.0327", \
+                        "0.18770, 0.19554, 0.21263, 0.24860, 0.32885, 0.52992, 1.0643", \
+                        "0.25717, 0.26512, 0.28233, 0.31850, 0.39889, 0.60000, 1.1345", \
+                        "0.39314, 0.40207, 0.42108, 0.45983, 0.54263, 0.74437, 1.2788", \
+                        "0.64065, 0.65173, 0.67467, 0.71927, 0.80757, 1.0118, 1.5469");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024869, 0.035719, 0.065363, 0.14541, 0.35934, 0.93095, 2.4574", \
-                        "0.024870, 0.035710, 0.065333, 0.14535, 0.35958, 0.93098, 2.4575", \
-                        "0.024831, 0.035641, 0.065318, 0.14541, 0.35943, 0.93085, 2.4575", \
-                        "0.025340, 0.035956, 0.065398, 0.14541, 0.35947, 0.93107, 2.4572", \
-                        "0.027219, 0.037442, 0.066271, 0.14580, 0.35957, 0.93116, 2.4573", \
-                        "0.032328, 0.041425, 0.068211, 0.14633, 0.36038, 0.93122, 2.4575", \
-                        "0.043909, 0.052465, 0.075579, 0.14860, 0.36095, 0.93229, 2.4582");
+                    values ("0.029510, 0.041305, 0.073581, 0.16052, 0.39289, 1.0131, 2.6700", \
+                        "0.029530, 0.041379, 0.073631, 0.16037, 0.39268, 1.0133, 2.6699", \
+                        "0.029510, 0.041349, 0.073604, 0.16037, 0.39274, 1.0132, 2.6701", \
+                        "0.029759, 0.041555, 0.073675, 0.16054, 0.39267, 1.0133, 2.6699", \
+                        "0.031343, 0.042659, 0.074291, 0.16090, 0.39308, 1.0133, 2.6700", \
+                        "0.035470, 0.045826, 0.075795, 0.16128, 0.39359, 1.0135, 2.6701", \
+                        "0.046129, 0.055615, 0.081646, 0.16282, 0.39366, 1.0142, 2.6706");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025789, 0.031806, 0.046189, 0.080949, 0.17203, 0.42620, 1.1182", \
-                        "0.025795, 0.031807, 0.046163, 0.080959, 0.17203, 0.42620, 1.1183", \
-                        "0.025784, 0.031811, 0.046169, 0.080960, 0.17202, 0.42620, 1.1183", \
-                        "0.025755, 0.031832, 0.046209, 0.080978, 0.17202, 0.42618, 1.1183", \
-                        "0.026358, 0.032366, 0.046618, 0.081170, 0.17210, 0.42619, 1.1183", \
-                        "0.031198, 0.037439, 0.051986, 0.086302, 0.17545, 0.42693, 1.1183", \
-                        "0.042311, 0.048978, 0.064363, 0.098593, 0.18435, 0.43111, 1.1195");
+                    values ("0.026899, 0.032900, 0.047457, 0.082750, 0.17514, 0.43273, 1.1343", \
+                        "0.026954, 0.032908, 0.047469, 0.082746, 0.17514, 0.43272, 1.1343", \
+                        "0.026931, 0.032907, 0.047465, 0.082736, 0.17513, 0.43271, 1.1342", \
+                        "0.026943, 0.032912, 0.047450, 0.082739, 0.17513, 0.43270, 1.1342", \
+                        "0.027571, 0.033489, 0.047831, 0.082927, 0.17520, 0.43269, 1.1342", \
+                        "0.032239, 0.038341, 0.053033, 0.087891, 0.17850, 0.43344, 1.1342", \
+                        "0.042854, 0.049680, 0.065158, 0.099968, 0.18716, 0.43729, 1.1355");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isohi_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058213, 0.067020, 0.089420, 0.14724, 0.29966, 0.70575, 1.7898", \
-                        "0.063235, 0.072002, 0.094373, 0.15224, 0.30473, 0.71083, 1.7949", \
-                        "0.074718, 0.083412, 0.10569, 0.16368, 0.31632, 0.72253, 1.8067", \
-                        "0.097336, 0.10611, 0.12836, 0.18628, 0.33921, 0.74561, 1.8298", \
-                        "0.12966, 0.13869, 0.16105, 0.21918, 0.37218, 0.77874, 1.8631", \
-                        "0.17044, 0.18055, 0.20363, 0.26145, 0.41459, 0.82145, 1.9059", \
-                        "0.20491, 0.21828, 0.24519, 0.30380, 0.45639, 0.86317, 1.9479");
+                    values ("0.060155, 0.069486, 0.093370, 0.15551, 0.31988, 0.75804, 1.9280", \
+                        "0.065177, 0.074483, 0.098382, 0.16056, 0.32494, 0.76311, 1.9330", \
+                        "0.076586, 0.085851, 0.10970, 0.17197, 0.33654, 0.77478, 1.9447", \
+                        "0.098353, 0.10766, 0.13149, 0.19379, 0.35856, 0.79693, 1.9668", \
+                        "0.12906, 0.13851, 0.16242, 0.22498, 0.38985, 0.82844, 1.9984", \
+                        "0.16743, 0.17769, 0.20209, 0.26440, 0.42942, 0.86832, 2.0385", \
+                        "0.19821, 0.21131, 0.23874, 0.30153, 0.46623, 0.90508, 2.0756");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12259, 0.13092, 0.14859, 0.18500, 0.26518, 0.46531, 0.99665", \
-                        "0.12687, 0.13515, 0.15285, 0.18926, 0.26944, 0.46953, 1.0009", \
-                        "0.13934, 0.14760, 0.16528, 0.20167, 0.28186, 0.48200, 1.0133", \
-                        "0.17110, 0.17932, 0.19693, 0.23333, 0.31355, 0.51369, 1.0451", \
-                        "0.24583, 0.25413, 0.27183, 0.30840, 0.38879, 0.58905, 1.1204", \
-                        "0.38553, 0.39556, 0.41572, 0.45482, 0.53779, 0.73890, 1.2702", \
-                        "0.62263, 0.63609, 0.66227, 0.70891, 0.79626, 0.99924, 1.5323");
+                    values ("0.12030, 0.12822, 0.14541, 0.18147, 0.26185, 0.46300, 0.99746", \
+                        "0.12471, 0.13263, 0.14980, 0.18590, 0.26628, 0.46746, 1.0019", \
+                        "0.13727, 0.14515, 0.16233, 0.19844, 0.27882, 0.48003, 1.0145", \
+                        "0.16899, 0.17687, 0.19400, 0.23009, 0.31051, 0.51173, 1.0462", \
+                        "0.24332, 0.25125, 0.26853, 0.30486, 0.38543, 0.58669, 1.1212", \
+                        "0.38055, 0.39010, 0.40961, 0.44830, 0.53151, 0.73390, 1.2682", \
+                        "0.61347, 0.62619, 0.65136, 0.69710, 0.78438, 0.98859, 1.5251");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024477, 0.035291, 0.064992, 0.14504, 0.35925, 0.93086, 2.4573", \
-                        "0.024444, 0.035293, 0.065015, 0.14501, 0.35926, 0.93081, 2.4573", \
-                        "0.024513, 0.035332, 0.065005, 0.14511, 0.35934, 0.93091, 2.4570", \
-                        "0.025344, 0.035900, 0.065183, 0.14506, 0.35919, 0.93090, 2.4570", \
-                        "0.027622, 0.037661, 0.066199, 0.14570, 0.35941, 0.93081, 2.4572", \
-                        "0.034035, 0.042885, 0.068816, 0.14633, 0.36014, 0.93127, 2.4574", \
-                        "0.048277, 0.056389, 0.078576, 0.14932, 0.36050, 0.93210, 2.4576");
+                    values ("0.028985, 0.040899, 0.073207, 0.16008, 0.39261, 1.0130, 2.6697", \
+                        "0.028946, 0.040908, 0.073206, 0.16016, 0.39262, 1.0131, 2.6698", \
+                        "0.029062, 0.040944, 0.073237, 0.16005, 0.39268, 1.0131, 2.6699", \
+                        "0.029819, 0.041391, 0.073413, 0.16025, 0.39252, 1.0131, 2.6697", \
+                        "0.031672, 0.042761, 0.074234, 0.16078, 0.39279, 1.0131, 2.6698", \
+                        "0.037157, 0.046973, 0.076197, 0.16115, 0.39347, 1.0132, 2.6700", \
+                        "0.050215, 0.059229, 0.084326, 0.16342, 0.39352, 1.0138, 2.6701");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025747, 0.031817, 0.046175, 0.080975, 0.17203, 0.42619, 1.1183", \
-                        "0.025740, 0.031796, 0.046174, 0.080967, 0.17203, 0.42621, 1.1183", \
-                        "0.025810, 0.031764, 0.046203, 0.080984, 0.17203, 0.42619, 1.1183", \
-                        "0.025804, 0.031836, 0.046248, 0.081018, 0.17204, 0.42621, 1.1182", \
-                        "0.026902, 0.032677, 0.046903, 0.081352, 0.17217, 0.42620, 1.1183", \
-                        "0.035887, 0.041604, 0.054707, 0.087464, 0.17655, 0.42741, 1.1183", \
-                        "0.052056, 0.058851, 0.073354, 0.10338, 0.18502, 0.43225, 1.1208");
+                    values ("0.026936, 0.032881, 0.047399, 0.082658, 0.17506, 0.43270, 1.1343", \
+                        "0.026933, 0.032898, 0.047405, 0.082647, 0.17506, 0.43271, 1.1343", \
+                        "0.026926, 0.032842, 0.047401, 0.082642, 0.17505, 0.43271, 1.1343", \
+                        "0.026940, 0.032933, 0.047441, 0.082668, 0.17508, 0.43266, 1.1343", \
+                        "0.028031, 0.033842, 0.048060, 0.083009, 0.17521, 0.43267, 1.1343", \
+                        "0.036511, 0.042094, 0.055195, 0.088648, 0.17958, 0.43402, 1.1343", \
+                        "0.051754, 0.058536, 0.072682, 0.10321, 0.18703, 0.43872, 1.1369");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isohi_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0066910, 0.0081633, 0.011943, 0.021711, 0.047541, 0.11635, 0.30006", \
-                        "0.0066357, 0.0081029, 0.011865, 0.021656, 0.047493, 0.11631, 0.30001", \
-                        "0.0064646, 0.0078990, 0.011655, 0.021467, 0.047339, 0.11618, 0.29990", \
-                        "0.0061613, 0.0075855, 0.011320, 0.021144, 0.047043, 0.11591, 0.29966", \
-                        "0.0058699, 0.0072792, 0.010999, 0.020803, 0.046722, 0.11565, 0.29940", \
-                        "0.0057144, 0.0071104, 0.010808, 0.020581, 0.046504, 0.11546, 0.29925", \
-                        "0.0057544, 0.0071351, 0.010809, 0.020563, 0.046475, 0.11543, 0.29927");
+                    values ("0.0061193, 0.0075541, 0.011285, 0.021023, 0.046824, 0.11563, 0.29933", \
+                        "0.0060684, 0.0074993, 0.011229, 0.020976, 0.046782, 0.11559, 0.29928", \
+                        "0.0058886, 0.0073076, 0.011031, 0.020799, 0.046632, 0.11545, 0.29915", \
+                        "0.0056078, 0.0070168, 0.010730, 0.020507, 0.046376, 0.11522, 0.29893", \
+                        "0.0053385, 0.0067367, 0.010432, 0.020202, 0.046093, 0.11498, 0.29870", \
+                        "0.0051952, 0.0065827, 0.010265, 0.020016, 0.045901, 0.11482, 0.29858", \
+                        "0.0052443, 0.0066222, 0.010284, 0.020020, 0.045895, 0.11482, 0.29863");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010994, 0.0097409, 0.0063163, -0.0031385, -0.028782, -0.097518, -0.28121", \
-                        "0.010853, 0.0095988, 0.0061797, -0.0032756, -0.028944, -0.097669, -0.28135", \
-                        "0.010721, 0.0094765, 0.0060288, -0.0034312, -0.029080, -0.097860, -0.28150", \
-                        "0.010595, 0.0093353, 0.0058891, -0.0035666, -0.029196, -0.097917, -0.28160", \
-                        "0.010471, 0.0091877, 0.0057166, -0.0037313, -0.029321, -0.098016, -0.28168", \
-                        "0.010404, 0.0091057, 0.0056114, -0.0038525, -0.029413, -0.098066, -0.28169", \
-                        "0.010485, 0.0091721, 0.0056450, -0.0038463, -0.029402, -0.098013, -0.28161");
+                    values ("0.010928, 0.0096486, 0.0061577, -0.0033811, -0.029086, -0.097858, -0.28155", \
+                        "0.010808, 0.0095306, 0.0060407, -0.0034953, -0.029199, -0.097970, -0.28166", \
+                        "0.010683, 0.0094058, 0.0059144, -0.0036181, -0.029319, -0.098091, -0.28178", \
+                        "0.010578, 0.0092939, 0.0057966, -0.0037304, -0.029420, -0.098183, -0.28187", \
+                        "0.010466, 0.0091662, 0.0056608, -0.0038532, -0.029511, -0.098250, -0.28193", \
+                        "0.010414, 0.0091047, 0.0055796, -0.0039335, -0.029563, -0.098273, -0.28193", \
+                        "0.010512, 0.0091847, 0.0056415, -0.0038876, -0.029509, -0.098190, -0.28183");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isohi_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058213, 0.067020, 0.089420, 0.14724, 0.29966, 0.70575, 1.7898", \
-                        "0.063235, 0.072002, 0.094373, 0.15224, 0.30473, 0.71083, 1.7949", \
-                        "0.074718, 0.083412, 0.10569, 0.16368, 0.31632, 0.72253, 1.8067", \
-                        "0.097336, 0.10611, 0.12836, 0.18628, 0.33921, 0.74561, 1.8298", \
-                        "0.12966, 0.13869, 0.16105, 0.21918, 0.37218, 0.77874, 1.8631", \
-                        "0.17044, 0.18055, 0.20363, 0.26145, 0.41459, 0.82145, 1.9059", \
-                        "0.20491, 0.21828, 0.24519, 0.30380, 0.45639, 0.86317, 1.9479");
+                    values ("0.060155, 0.069486, 0.093370, 0.15551, 0.31988, 0.75804, 1.9280", \
+                        "0.065177, 0.074483, 0.098382, 0.16056, 0.32494, 0.76311, 1.9330", \
+                        "0.076586, 0.085851, 0.10970, 0.17197, 0.33654, 0.77478, 1.9447", \
+                        "0.098353, 0.10766, 0.13149, 0.19379, 0.35856, 0.79693, 1.9668", \
+                        "0.12906, 0.13851, 0.16242, 0.22498, 0.38985, 0.82844, 1.9984", \
+                        "0.16743, 0.17769, 0.20209, 0.26440, 0.42942, 0.86832, 2.0385", \
+                        "0.19821, 0.21131, 0.23874, 0.30153, 0.46623, 0.90508, 2.0756");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12259, 0.13092, 0.14859, 0.18500, 0.26518, 0.46531, 0.99665", \
-                        "0.12687, 0.13515, 0.15285, 0.18926, 0.26944, 0.46953, 1.0009", \
-                        "0.13934, 0.14760, 0.16528, 0.20167, 0.28186, 0.48200, 1.0133", \
-                        "0.17110, 0.17932, 0.19693, 0.23333, 0.31355, 0.51369, 1.0451", \
-                        "0.24583, 0.25413, 0.27183, 0.30840, 0.38879, 0.58905, 1.1204", \
-                        "0.38553, 0.39556, 0.41572, 0.45482, 0.53779, 0.73890, 1.2702", \
-                        "0.62263, 0.63609, 0.66227, 0.70891, 0.79626, 0.99924, 1.5323");
+                    values ("0.12030, 0.12822, 0.14541, 0.18147, 0.26185, 0.46300, 0.99746", \
+                        "0.12471, 0.13263, 0.14980, 0.18590, 0.26628, 0.46746, 1.0019", \
+                        "0.13727, 0.14515, 0.16233, 0.19844, 0.27882, 0.48003, 1.0145", \
+                        "0.16899, 0.17687, 0.19400, 0.23009, 0.31051, 0.51173, 1.0462", \
+                        "0.24332, 0.25125, 0.26853, 0.30486, 0.38543, 0.58669, 1.1212", \
+                        "0.38055, 0.39010, 0.40961, 0.44830, 0.53151, 0.73390, 1.2682", \
+                        "0.61347, 0.62619, 0.65136, 0.69710, 0.78438, 0.98859, 1.5251");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024477, 0.035291, 0.064992, 0.14504, 0.35925, 0.93086, 2.4573", \
-                        "0.024444, 0.035293, 0.065015, 0.14501, 0.35926, 0.93081, 2.4573", \
-                        "0.024513, 0.035332, 0.065005, 0.14511, 0.35934, 0.93091, 2.4570", \
-                        "0.025344, 0.035900, 0.065183, 0.14506, 0.35919, 0.93090, 2.4570", \
-                        "0.027622, 0.037661, 0.066199, 0.14570, 0.35941, 0.93081, 2.4572", \
-                        "0.034035, 0.042885, 0.068816, 0.14633, 0.36014, 0.93127, 2.4574", \
-                        "0.048277, 0.056389, 0.078576, 0.14932, 0.36050, 0.93210, 2.4576");
+                    values ("0.028985, 0.040899, 0.073207, 0.16008, 0.39261, 1.0130, 2.6697", \
+                        "0.028946, 0.040908, 0.073206, 0.16016, 0.39262, 1.0131, 2.6698", \
+                        "0.029062, 0.040944, 0.073237, 0.16005, 0.39268, 1.0131, 2.6699", \
+                        "0.029819, 0.041391, 0.073413, 0.16025, 0.39252, 1.0131, 2.6697", \
+                        "0.031672, 0.042761, 0.074234, 0.16078, 0.39279, 1.0131, 2.6698", \
+                        "0.037157, 0.046973, 0.076197, 0.16115, 0.39347, 1.0132, 2.6700", \
+                        "0.050215, 0.059229, 0.084326, 0.16342, 0.39352, 1.0138, 2.6701");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025747, 0.031817, 0.046175, 0.080975, 0.17203, 0.42619, 1.1183", \
-                        "0.025740, 0.031796, 0.046174, 0.080967, 0.17203, 0.42621, 1.1183", \
-                        "0.025810, 0.031764, 0.046203, 0.080984, 0.17203, 0.42619, 1.1183", \
-                        "0.025804, 0.031836, 0.046248, 0.081018, 0.17204, 0.42621, 1.1182", \
-                        "0.026902, 0.032677, 0.046903, 0.081352, 0.17217, 0.42620, 1.1183", \
-                        "0.035887, 0.041604, 0.054707, 0.087464, 0.17655, 0.42741, 1.1183", \
-                        "0.052056, 0.058851, 0.073354, 0.10338, 0.18502, 0.43225, 1.1208");
+                    values ("0.026936, 0.032881, 0.047399, 0.082658, 0.17506, 0.43270, 1.1343", \
+                        "0.026933, 0.032898, 0.047405, 0.082647, 0.17506, 0.43271, 1.1343", \
+                        "0.026926, 0.032842, 0.047401, 0.082642, 0.17505, 0.43271, 1.1343", \
+                        "0.026940, 0.032933, 0.047441, 0.082668, 0.17508, 0.43266, 1.1343", \
+                        "0.028031, 0.033842, 0.048060, 0.083009, 0.17521, 0.43267, 1.1343", \
+                        "0.036511, 0.042094, 0.055195, 0.088648, 0.17958, 0.43402, 1.1343", \
+                        "0.051754, 0.058536, 0.072682, 0.10321, 0.18703, 0.43872, 1.1369");
                 }
             }
         }

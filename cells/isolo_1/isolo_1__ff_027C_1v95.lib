@@ -92,9 +92,9 @@ library ("gatelabs__isolo_1__ff_027C_1v95") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0020717;
-            rise_capacitance : 0.0020724;
-            fall_capacitance : 0.0020710;
+            capacitance : 0.0020254;
+            rise_capacitance : 0.0020253;
+            fall_capacitance : 0.0020254;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isolo_1__ff_027C_1v95") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0019719;
-            rise_capacitance : 0.0019719;
-            fall_capacitance : 0.0019719;
+            capacitance : 0.0020841;
+            rise_capacitance : 0.0020842;
+            fall_capacitance : 0.0020841;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isolo_1__ff_027C_1v95") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.075463;
+            max_capacitance : 0.069468;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isolo_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072334, 0.084181, 0.11483, 0.19450, 0.40479, 0.96501, 2.4605", \
-                        "0.075934, 0.087691, 0.11830, 0.19805, 0.40840, 0.96870, 2.4642", \
-                        "0.083760, 0.095406, 0.12592, 0.20577, 0.41647, 0.97690, 2.4725", \
-                        "0.093578, 0.10522, 0.13573, 0.21554, 0.42652, 0.98723, 2.4829", \
-                        "0.10168, 0.11339, 0.14374, 0.22357, 0.43469, 0.99568, 2.4916", \
-                        "0.099629, 0.11201, 0.14275, 0.22252, 0.43368, 0.99499, 2.4911", \
-                        "0.063677, 0.078374, 0.11221, 0.19324, 0.40502, 0.96650, 2.4630");
+                    values ("0.077976, 0.090189, 0.12193, 0.20514, 0.42572, 1.0138, 2.5838", \
+                        "0.081579, 0.093797, 0.12547, 0.20878, 0.42944, 1.0175, 2.5875", \
+                        "0.089260, 0.10135, 0.13303, 0.21645, 0.43732, 1.0255, 2.5956", \
+                        "0.098566, 0.11063, 0.14236, 0.22581, 0.44684, 1.0353, 2.6055", \
+                        "0.10581, 0.11790, 0.14954, 0.23299, 0.45421, 1.0428, 2.6131", \
+                        "0.10229, 0.11480, 0.14672, 0.23020, 0.45151, 1.0404, 2.6109", \
+                        "0.063577, 0.077882, 0.11201, 0.19678, 0.41885, 1.0080, 2.5788");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060339, 0.064647, 0.074902, 0.099430, 0.16167, 0.32636, 0.76556", \
-                        "0.064402, 0.068728, 0.078985, 0.10352, 0.16577, 0.33045, 0.76961", \
-                        "0.075243, 0.079568, 0.089863, 0.11444, 0.17670, 0.34140, 0.78059", \
-                        "0.098138, 0.10270, 0.11331, 0.13809, 0.20037, 0.36506, 0.80418", \
-                        "0.13403, 0.13912, 0.15070, 0.17667, 0.23986, 0.40447, 0.84345", \
-                        "0.19307, 0.19914, 0.21268, 0.24092, 0.30490, 0.47016, 0.90925", \
-                        "0.29958, 0.30727, 0.32445, 0.35894, 0.42795, 0.59395, 1.0335");
+                    values ("0.061080, 0.065319, 0.075607, 0.10038, 0.16319, 0.32932, 0.77242", \
+                        "0.065321, 0.069576, 0.079873, 0.10464, 0.16745, 0.33359, 0.77655", \
+                        "0.076285, 0.080554, 0.090870, 0.11566, 0.17849, 0.34465, 0.78765", \
+                        "0.099115, 0.10360, 0.11420, 0.13919, 0.20203, 0.36813, 0.81121", \
+                        "0.13494, 0.13983, 0.15128, 0.17736, 0.24113, 0.40721, 0.85010", \
+                        "0.19459, 0.20037, 0.21350, 0.24158, 0.30607, 0.47281, 0.91590", \
+                        "0.30310, 0.31044, 0.32708, 0.36097, 0.43023, 0.59776, 1.0411");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043107, 0.058707, 0.10026, 0.21172, 0.50861, 1.3015, 3.4192", \
-                        "0.043112, 0.058695, 0.10038, 0.21174, 0.50864, 1.3016, 3.4192", \
-                        "0.043113, 0.058733, 0.10040, 0.21162, 0.50868, 1.3016, 3.4190", \
-                        "0.043658, 0.059070, 0.10056, 0.21159, 0.50859, 1.3015, 3.4190", \
-                        "0.044842, 0.059791, 0.10088, 0.21183, 0.50861, 1.3015, 3.4190", \
-                        "0.049644, 0.063282, 0.10262, 0.21236, 0.50904, 1.3017, 3.4193", \
-                        "0.063065, 0.075517, 0.11086, 0.21591, 0.51043, 1.3019, 3.4193");
+                    values ("0.052750, 0.069326, 0.11347, 0.23123, 0.54559, 1.3854, 3.6274", \
+                        "0.052729, 0.069329, 0.11328, 0.23109, 0.54563, 1.3854, 3.6275", \
+                        "0.052899, 0.069348, 0.11329, 0.23119, 0.54560, 1.3854, 3.6275", \
+                        "0.053201, 0.069486, 0.11357, 0.23130, 0.54563, 1.3853, 3.6275", \
+                        "0.053963, 0.070117, 0.11382, 0.23147, 0.54567, 1.3854, 3.6276", \
+                        "0.057488, 0.072823, 0.11517, 0.23185, 0.54593, 1.3854, 3.6275", \
+                        "0.068772, 0.082683, 0.12185, 0.23515, 0.54739, 1.3858, 3.6277");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019840, 0.024087, 0.035027, 0.064350, 0.14530, 0.36466, 0.95099", \
-                        "0.019837, 0.024096, 0.035036, 0.064375, 0.14530, 0.36460, 0.95105", \
-                        "0.019914, 0.024142, 0.035073, 0.064380, 0.14530, 0.36464, 0.95100", \
-                        "0.021815, 0.025882, 0.036418, 0.064974, 0.14540, 0.36458, 0.95105", \
-                        "0.026313, 0.030371, 0.040633, 0.068180, 0.14699, 0.36484, 0.95100", \
-                        "0.033838, 0.038344, 0.048548, 0.074242, 0.14951, 0.36640, 0.95141", \
-                        "0.046844, 0.052452, 0.064595, 0.090309, 0.15925, 0.36886, 0.95293");
+                    values ("0.022774, 0.026991, 0.038044, 0.067853, 0.15035, 0.37448, 0.97397", \
+                        "0.022775, 0.026973, 0.038055, 0.067849, 0.15034, 0.37432, 0.97390", \
+                        "0.022831, 0.027009, 0.038060, 0.067867, 0.15035, 0.37443, 0.97398", \
+                        "0.024585, 0.028642, 0.039347, 0.068491, 0.15044, 0.37433, 0.97377", \
+                        "0.028746, 0.032761, 0.043113, 0.071488, 0.15208, 0.37474, 0.97402", \
+                        "0.036028, 0.040214, 0.050377, 0.076923, 0.15430, 0.37621, 0.97449", \
+                        "0.049064, 0.054345, 0.065976, 0.092039, 0.16364, 0.37845, 0.97566");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isolo_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010997, 0.012696, 0.017100, 0.028557, 0.058871, 0.13964, 0.35494", \
-                        "0.010752, 0.012436, 0.016832, 0.028295, 0.058622, 0.13941, 0.35471", \
-                        "0.010462, 0.012125, 0.016506, 0.028006, 0.058396, 0.13918, 0.35450", \
-                        "0.010434, 0.012087, 0.016451, 0.027939, 0.058362, 0.13920, 0.35455", \
-                        "0.011271, 0.012910, 0.017250, 0.028735, 0.059180, 0.14005, 0.35545", \
-                        "0.014410, 0.016044, 0.020365, 0.031832, 0.062261, 0.14320, 0.35870", \
-                        "0.023261, 0.024873, 0.029167, 0.040593, 0.070984, 0.15193, 0.36762");
+                    values ("0.011289, 0.012944, 0.017282, 0.028682, 0.058971, 0.13971, 0.35469", \
+                        "0.011088, 0.012736, 0.017074, 0.028485, 0.058784, 0.13953, 0.35451", \
+                        "0.010857, 0.012495, 0.016830, 0.028262, 0.058591, 0.13935, 0.35435", \
+                        "0.010878, 0.012507, 0.016831, 0.028267, 0.058628, 0.13942, 0.35444", \
+                        "0.011700, 0.013318, 0.017629, 0.029059, 0.059443, 0.14027, 0.35536", \
+                        "0.014627, 0.016232, 0.020508, 0.031923, 0.062295, 0.14317, 0.35839", \
+                        "0.023148, 0.024684, 0.028804, 0.039959, 0.070171, 0.15103, 0.36649");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015297, 0.013732, 0.0095321, -0.0017470, -0.031949, -0.11267, -0.32823", \
-                        "0.015062, 0.013489, 0.0092904, -0.0019889, -0.032189, -0.11289, -0.32846", \
-                        "0.014866, 0.013316, 0.0091447, -0.0021148, -0.032312, -0.11301, -0.32857", \
-                        "0.015027, 0.013480, 0.0093119, -0.0019269, -0.032088, -0.11278, -0.32833", \
-                        "0.016062, 0.014506, 0.010330, -0.00088878, -0.031016, -0.11169, -0.32723", \
-                        "0.019323, 0.017738, 0.013528, 0.0022874, -0.027845, -0.10850, -0.32400", \
-                        "0.028238, 0.026603, 0.022307, 0.010977, -0.019198, -0.099855, -0.31538");
+                    values ("0.014599, 0.013018, 0.0087891, -0.0025218, -0.032742, -0.11346, -0.32903", \
+                        "0.014431, 0.012852, 0.0086262, -0.0026823, -0.032900, -0.11362, -0.32919", \
+                        "0.014344, 0.012770, 0.0085533, -0.0027446, -0.032958, -0.11367, -0.32924", \
+                        "0.014583, 0.013012, 0.0088025, -0.0024847, -0.032688, -0.11340, -0.32896", \
+                        "0.015658, 0.014080, 0.0098617, -0.0014267, -0.031614, -0.11232, -0.32788", \
+                        "0.018883, 0.017287, 0.013041, 0.0017223, -0.028502, -0.10922, -0.32476", \
+                        "0.027609, 0.025972, 0.021655, 0.010250, -0.020059, -0.10085, -0.31647");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isolo_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072334, 0.084181, 0.11483, 0.19450, 0.40479, 0.96501, 2.4605", \
-                        "0.075934, 0.087691, 0.11830, 0.19805, 0.40840, 0.96870, 2.4642", \
-                        "0.083760, 0.095406, 0.12592, 0.20577, 0.41647, 0.97690, 2.4725", \
-                        "0.093578, 0.10522, 0.13573, 0.21554, 0.42652, 0.98723, 2.4829", \
-                        "0.10168, 0.11339, 0.14374, 0.22357, 0.43469, 0.99568, 2.4916", \
-                        "0.099629, 0.11201, 0.14275, 0.22252, 0.43368, 0.99499, 2.4911", \
-                        "0.063677, 0.078374, 0.11221, 0.19324, 0.40502, 0.96650, 2.4630");
+                    values ("0.077976, 0.090189, 0.12193, 0.20514, 0.42572, 1.0138, 2.5838", \
+                        "0.081579, 0.093797, 0.12547, 0.20878, 0.42944, 1.0175, 2.5875", \
+                        "0.089260, 0.10135, 0.13303, 0.21645, 0.43732, 1.0255, 2.5956", \
+                        "0.098566, 0.11063, 0.14236, 0.22581, 0.44684, 1.0353, 2.6055", \
+                        "0.10581, 0.11790, 0.14954, 0.23299, 0.45421, 1.0428, 2.6131", \
+                        "0.10229, 0.11480, 0.14672, 0.23020, 0.45151, 1.0404, 2.6109", \
+                        "0.063577, 0.077882, 0.11201, 0.19678, 0.41885, 1.0080, 2.5788");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060339, 0.064647, 0.074902, 0.099430, 0.16167, 0.32636, 0.76556", \
-                        "0.064402, 0.068728, 0.078985, 0.10352, 0.16577, 0.33045, 0.76961", \
-                        "0.075243, 0.079568, 0.089863, 0.11444, 0.17670, 0.34140, 0.78059", \
-                        "0.098138, 0.10270, 0.11331, 0.13809, 0.20037, 0.36506, 0.80418", \
-                        "0.13403, 0.13912, 0.15070, 0.17667, 0.23986, 0.40447, 0.84345", \
-                        "0.19307, 0.19914, 0.21268, 0.24092, 0.30490, 0.47016, 0.90925", \
-                        "0.29958, 0.30727, 0.32445, 0.35894, 0.42795, 0.59395, 1.0335");
+                    values ("0.061080, 0.065319, 0.075607, 0.10038, 0.16319, 0.32932, 0.77242", \
+                        "0.065321, 0.069576, 0.079873, 0.10464, 0.16745, 0.33359, 0.77655", \
+                        "0.076285, 0.080554, 0.090870, 0.11566, 0.17849, 0.34465, 0.78765", \
+                        "0.099115, 0.10360, 0.11420, 0.13919, 0.20203, 0.36813, 0.81121", \
+                        "0.13494, 0.13983, 0.15128, 0.17736, 0.24113, 0.40721, 0.85010", \
+                        "0.19459, 0.20037, 0.21350, 0.24158, 0.30607, 0.47281, 0.91590", \
+                        "0.30310, 0.31044, 0.32708, 0.36097, 0.43023, 0.59776, 1.0411");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043107, 0.058707, 0.10026, 0.21172, 0.50861, 1.3015, 3.4192", \
-                        "0.043112, 0.058695, 0.10038, 0.21174, 0.50864, 1.3016, 3.4192", \
-                        "0.043113, 0.058733, 0.10040, 0.21162, 0.50868, 1.3016, 3.4190", \
-                        "0.043658, 0.059070, 0.10056, 0.21159, 0.50859, 1.3015, 3.4190", \
-                        "0.044842, 0.059791, 0.10088, 0.21183, 0.50861, 1.3015, 3.4190", \
-                        "0.049644, 0.063282, 0.10262, 0.21236, 0.50904, 1.3017, 3.4193", \
-                        "0.063065, 0.075517, 0.11086, 0.21591, 0.51043, 1.3019, 3.4193");
+                    values ("0.052750, 0.069326, 0.11347, 0.23123, 0.54559, 1.3854, 3.6274", \
+                        "0.052729, 0.069329, 0.11328, 0.23109, 0.54563, 1.3854, 3.6275", \
+                        "0.052899, 0.069348, 0.11329, 0.23119, 0.54560, 1.3854, 3.6275", \
+                        "0.053201, 0.069486, 0.11357, 0.23130, 0.54563, 1.3853, 3.6275", \
+                        "0.053963, 0.070117, 0.11382, 0.23147, 0.54567, 1.3854, 3.6276", \
+                        "0.057488, 0.072823, 0.11517, 0.23185, 0.54593, 1.3854, 3.6275", \
+                        "0.068772, 0.082683, 0.12185, 0.23515, 0.54739, 1.3858, 3.6277");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019840, 0.024087, 0.035027, 0.064350, 0.14530, 0.36466, 0.95099", \
-                        "0.019837, 0.024096, 0.035036, 0.064375, 0.14530, 0.36460, 0.95105", \
-                        "0.019914, 0.024142, 0.035073, 0.064380, 0.14530, 0.36464, 0.95100", \
-                        "0.021815, 0.025882, 0.036418, 0.064974, 0.14540, 0.36458, 0.95105", \
-                        "0.026313, 0.030371, 0.040633, 0.068180, 0.14699, 0.36484, 0.95100", \
-                        "0.033838, 0.038344, 0.048548, 0.074242, 0.14951, 0.36640, 0.95141", \
-                        "0.046844, 0.052452, 0.064595, 0.090309, 0.15925, 0.36886, 0.95293");
+                    values ("0.022774, 0.026991, 0.038044, 0.067853, 0.15035, 0.37448, 0.97397", \
+                        "0.022775, 0.026973, 0.038055, 0.067849, 0.15034, 0.37432, 0.97390", \
+                        "0.022831, 0.027009, 0.038060, 0.067867, 0.15035, 0.37443, 0.97398", \
+                        "0.024585, 0.028642, 0.039347, 0.068491, 0.15044, 0.37433, 0.97377", \
+                        "0.028746, 0.032761, 0.043113, 0.071488, 0.15208, 0.37474, 0.97402", \
+                        "0.036028, 0.040214, 0.050377, 0.076923, 0.15430, 0.37621, 0.97449", \
+                        "0.049064, 0.054345, 0.065976, 0.092039, 0.16364, 0.37845, 0.97566");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isolo_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036703, 0.048567, 0.079123, 0.15868, 0.36894, 0.92918, 2.4246", \
-                        "0.039813, 0.051584, 0.082162, 0.16209, 0.37276, 0.93327, 2.4289", \
-                        "0.050011, 0.061174, 0.091251, 0.17106, 0.38209, 0.94297, 2.4388", \
-                        "0.070419, 0.084550, 0.11542, 0.19401, 0.40462, 0.96568, 2.4618", \
-                        "0.10258, 0.12198, 0.16501, 0.25134, 0.45943, 1.0193, 2.5152", \
-                        "0.16161, 0.18660, 0.24366, 0.36352, 0.59253, 1.1471, 2.6401", \
-                        "0.27922, 0.31129, 0.38474, 0.54215, 0.85887, 1.4538, 2.9354");
+                    values ("0.043501, 0.055837, 0.087753, 0.17112, 0.39178, 0.97994, 2.5500", \
+                        "0.046561, 0.058781, 0.090815, 0.17461, 0.39568, 0.98402, 2.5541", \
+                        "0.056302, 0.068163, 0.099765, 0.18351, 0.40499, 0.99370, 2.5640", \
+                        "0.078602, 0.092347, 0.12368, 0.20633, 0.42741, 1.0163, 2.5869", \
+                        "0.11369, 0.13264, 0.17534, 0.26316, 0.48187, 1.0696, 2.6400", \
+                        "0.17631, 0.20081, 0.25770, 0.37875, 0.61403, 1.1966, 2.7643", \
+                        "0.29955, 0.33099, 0.40368, 0.56297, 0.88591, 1.5015, 3.0579");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014875, 0.018301, 0.027203, 0.050439, 0.11212, 0.27651, 0.71546", \
-                        "0.018726, 0.022204, 0.031140, 0.054486, 0.11625, 0.28072, 0.71973", \
-                        "0.023510, 0.028907, 0.040171, 0.063750, 0.12550, 0.29002, 0.72904", \
-                        "0.026329, 0.034509, 0.051699, 0.084181, 0.14717, 0.31152, 0.75039", \
-                        "0.022192, 0.034241, 0.059799, 0.10875, 0.19523, 0.36156, 0.80008", \
-                        "-0.0025605, 0.015219, 0.053027, 0.12542, 0.25501, 0.47626, 0.91567", \
-                        "-0.081370, -0.055412, 0.00017658, 0.10725, 0.29881, 0.62985, 1.1857");
+                    values ("0.016749, 0.020192, 0.029157, 0.052608, 0.11484, 0.28079, 0.72366", \
+                        "0.020658, 0.024119, 0.033140, 0.056672, 0.11896, 0.28485, 0.72780", \
+                        "0.026458, 0.031516, 0.042341, 0.065940, 0.12825, 0.29415, 0.73695", \
+                        "0.030661, 0.038258, 0.054808, 0.086641, 0.14982, 0.31566, 0.75833", \
+                        "0.028158, 0.039468, 0.064101, 0.11219, 0.19815, 0.36560, 0.80797", \
+                        "0.0056976, 0.022375, 0.058829, 0.13001, 0.25899, 0.48027, 0.92333", \
+                        "-0.070682, -0.046241, 0.0074504, 0.11298, 0.30377, 0.63499, 1.1929");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042676, 0.058384, 0.10035, 0.21174, 0.50856, 1.3015, 3.4192", \
-                        "0.042392, 0.058355, 0.10017, 0.21159, 0.50863, 1.3015, 3.4191", \
-                        "0.044825, 0.059075, 0.10021, 0.21178, 0.50866, 1.3015, 3.4191", \
-                        "0.059665, 0.071132, 0.10578, 0.21151, 0.50862, 1.3016, 3.4191", \
-                        "0.078717, 0.096744, 0.13695, 0.22725, 0.50869, 1.3016, 3.4192", \
-                        "0.11409, 0.13598, 0.18867, 0.29747, 0.54169, 1.3015, 3.4191", \
-                        "0.18658, 0.21195, 0.27449, 0.41795, 0.70242, 1.3626, 3.4193");
+                    values ("0.052320, 0.068978, 0.11342, 0.23133, 0.54576, 1.3854, 3.6273", \
+                        "0.052181, 0.068890, 0.11324, 0.23135, 0.54568, 1.3853, 3.6275", \
+                        "0.053386, 0.068913, 0.11330, 0.23124, 0.54568, 1.3853, 3.6274", \
+                        "0.066693, 0.079443, 0.11763, 0.23128, 0.54578, 1.3853, 3.6273", \
+                        "0.089079, 0.10705, 0.14701, 0.24476, 0.54572, 1.3854, 3.6274", \
+                        "0.12601, 0.14805, 0.20145, 0.31378, 0.57490, 1.3854, 3.6276", \
+                        "0.19993, 0.22539, 0.28908, 0.43657, 0.73172, 1.4395, 3.6276");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010202, 0.014512, 0.026046, 0.056813, 0.13899, 0.35847, 0.94468", \
-                        "0.011511, 0.015193, 0.026033, 0.056815, 0.13900, 0.35850, 0.94465", \
-                        "0.017996, 0.021833, 0.030467, 0.057540, 0.13899, 0.35841, 0.94458", \
-                        "0.029349, 0.034860, 0.046715, 0.070339, 0.14117, 0.35845, 0.94479", \
-                        "0.049990, 0.057975, 0.074952, 0.10813, 0.17098, 0.36197, 0.94451", \
-                        "0.089427, 0.10112, 0.12551, 0.17288, 0.26040, 0.42594, 0.94901", \
-                        "0.16832, 0.18512, 0.22079, 0.28888, 0.41315, 0.63727, 1.0769");
+                    values ("0.012340, 0.016744, 0.028533, 0.059992, 0.14399, 0.36834, 0.96740", \
+                        "0.013270, 0.017180, 0.028517, 0.059994, 0.14404, 0.36846, 0.96732", \
+                        "0.019881, 0.023583, 0.032517, 0.060613, 0.14404, 0.36845, 0.96781", \
+                        "0.031996, 0.037189, 0.048706, 0.072840, 0.14596, 0.36845, 0.96783", \
+                        "0.053764, 0.061281, 0.077718, 0.11064, 0.17510, 0.37179, 0.96787", \
+                        "0.095325, 0.10608, 0.12954, 0.17616, 0.26436, 0.43473, 0.97081", \
+                        "0.17686, 0.19244, 0.22685, 0.29335, 0.41755, 0.64419, 1.0974");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isolo_1__ff_027C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0086788, 0.010373, 0.014765, 0.026214, 0.056529, 0.13729, 0.35260", \
-                        "0.0084911, 0.010168, 0.014575, 0.026085, 0.056467, 0.13726, 0.35259", \
-                        "0.0084661, 0.010079, 0.014404, 0.025915, 0.056338, 0.13721, 0.35258", \
-                        "0.0087440, 0.010304, 0.014503, 0.025854, 0.056233, 0.13713, 0.35257", \
-                        "0.0097244, 0.011190, 0.015237, 0.026288, 0.056363, 0.13712, 0.35253", \
-                        "0.012467, 0.013767, 0.017519, 0.028135, 0.057554, 0.13765, 0.35273", \
-                        "0.019667, 0.020639, 0.023786, 0.033565, 0.061834, 0.14044, 0.35418");
+                    values ("0.010041, 0.011717, 0.016080, 0.027499, 0.057803, 0.13855, 0.35355", \
+                        "0.0098502, 0.011520, 0.015907, 0.027387, 0.057748, 0.13853, 0.35354", \
+                        "0.0097902, 0.011411, 0.015746, 0.027229, 0.057651, 0.13848, 0.35353", \
+                        "0.010034, 0.011597, 0.015811, 0.027160, 0.057543, 0.13841, 0.35351", \
+                        "0.010959, 0.012441, 0.016495, 0.027573, 0.057663, 0.13841, 0.35352", \
+                        "0.013581, 0.014912, 0.018699, 0.029345, 0.058799, 0.13892, 0.35376", \
+                        "0.020485, 0.021520, 0.024763, 0.034618, 0.062945, 0.14161, 0.35520");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("-0.0011755, -0.0026712, -0.0068112, -0.018062, -0.048260, -0.12898, -0.34449", \
-                        "-0.0013170, -0.0027907, -0.0068762, -0.018074, -0.048281, -0.12892, -0.34450", \
-                        "-0.0014988, -0.0029698, -0.0070180, -0.018143, -0.048237, -0.12891, -0.34446", \
-                        "-0.0014716, -0.0030235, -0.0071415, -0.018258, -0.048296, -0.12891, -0.34447", \
-                        "-0.00066190, -0.0023823, -0.0067802, -0.018139, -0.048268, -0.12891, -0.34445", \
-                        "0.0021600, 0.00020816, -0.0046927, -0.016825, -0.047597, -0.12857, -0.34429", \
-                        "0.0096101, 0.0073984, 0.0018687, -0.011595, -0.044258, -0.12672, -0.34332");
+                    values ("-0.0011966, -0.0027214, -0.0068831, -0.018145, -0.048349, -0.12907, -0.34466", \
+                        "-0.0013147, -0.0028136, -0.0069269, -0.018134, -0.048301, -0.12901, -0.34459", \
+                        "-0.0014770, -0.0029723, -0.0070499, -0.018194, -0.048306, -0.12898, -0.34455", \
+                        "-0.0014851, -0.0030321, -0.0071585, -0.018289, -0.048349, -0.12899, -0.34454", \
+                        "-0.00077269, -0.0024696, -0.0068336, -0.018174, -0.048314, -0.12896, -0.34452", \
+                        "0.0018782, -0.000029388, -0.0048674, -0.016927, -0.047660, -0.12863, -0.34435", \
+                        "0.0090532, 0.0068931, 0.0014524, -0.011890, -0.044434, -0.12682, -0.34339");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isolo_1__ff_027C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036703, 0.048567, 0.079123, 0.15868, 0.36894, 0.92918, 2.4246", \
-                        "0.039813, 0.051584, 0.082162, 0.16209, 0.37276, 0.93327, 2.4289", \
-                        "0.050011, 0.061174, 0.091251, 0.17106, 0.38209, 0.94297, 2.4388", \
-                        "0.070419, 0.084550, 0.11542, 0.19401, 0.40462, 0.96568, 2.4618", \
-                        "0.10258, 0.12198, 0.16501, 0.25134, 0.45943, 1.0193, 2.5152", \
-                        "0.16161, 0.18660, 0.24366, 0.36352, 0.59253, 1.1471, 2.6401", \
-                        "0.27922, 0.31129, 0.38474, 0.54215, 0.85887, 1.4538, 2.9354");
+                    values ("0.043501, 0.055837, 0.087753, 0.17112, 0.39178, 0.97994, 2.5500", \
+                        "0.046561, 0.058781, 0.090815, 0.17461, 0.39568, 0.98402, 2.5541", \
+                        "0.056302, 0.068163, 0.099765, 0.18351, 0.40499, 0.99370, 2.5640", \
+                        "0.078602, 0.092347, 0.12368, 0.20633, 0.42741, 1.0163, 2.5869", \
+                        "0.11369, 0.13264, 0.17534, 0.26316, 0.48187, 1.0696, 2.6400", \
+                        "0.17631, 0.20081, 0.25770, 0.37875, 0.61403, 1.1966, 2.7643", \
+                        "0.29955, 0.33099, 0.40368, 0.56297, 0.88591, 1.5015, 3.0579");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014875, 0.018301, 0.027203, 0.050439, 0.11212, 0.27651, 0.71546", \
-                        "0.018726, 0.022204, 0.031140, 0.054486, 0.11625, 0.28072, 0.71973", \
-                        "0.023510, 0.028907, 0.040171, 0.063750, 0.12550, 0.29002, 0.72904", \
-                        "0.026329, 0.034509, 0.051699, 0.084181, 0.14717, 0.31152, 0.75039", \
-                        "0.022192, 0.034241, 0.059799, 0.10875, 0.19523, 0.36156, 0.80008", \
-                        "-0.0025605, 0.015219, 0.053027, 0.12542, 0.25501, 0.47626, 0.91567", \
-                        "-0.081370, -0.055412, 0.00017658, 0.10725, 0.29881, 0.62985, 1.1857");
+                    values ("0.016749, 0.020192, 0.029157, 0.052608, 0.11484, 0.28079, 0.72366", \
+                        "0.020658, 0.024119, 0.033140, 0.056672, 0.11896, 0.28485, 0.72780", \
+                        "0.026458, 0.031516, 0.042341, 0.065940, 0.12825, 0.29415, 0.73695", \
+                        "0.030661, 0.038258, 0.054808, 0.086641, 0.14982, 0.31566, 0.75833", \
+                        "0.028158, 0.039468, 0.064101, 0.11219, 0.19815, 0.36560, 0.80797", \
+                        "0.0056976, 0.022375, 0.058829, 0.13001, 0.25899, 0.48027, 0.92333", \
+                        "-0.070682, -0.046241, 0.0074504, 0.11298, 0.30377, 0.63499, 1.1929");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042676, 0.058384, 0.10035, 0.21174, 0.50856, 1.3015, 3.4192", \
-                        "0.042392, 0.058355, 0.10017, 0.21159, 0.50863, 1.3015, 3.4191", \
-                        "0.044825, 0.059075, 0.10021, 0.21178, 0.50866, 1.3015, 3.4191", \
-                        "0.059665, 0.071132, 0.10578, 0.21151, 0.50862, 1.3016, 3.4191", \
-                        "0.078717, 0.096744, 0.13695, 0.22725, 0.50869, 1.3016, 3.4192", \
-                        "0.11409, 0.13598, 0.18867, 0.29747, 0.54169, 1.3015, 3.4191", \
-                        "0.18658, 0.21195, 0.27449, 0.41795, 0.70242, 1.3626, 3.4193");
+                    values ("0.052320, 0.068978, 0.11342, 0.23133, 0.54576, 1.3854, 3.6273", \
+                        "0.052181, 0.068890, 0.11324, 0.23135, 0.54568, 1.3853, 3.6275", \
+                        "0.053386, 0.068913, 0.11330, 0.23124, 0.54568, 1.3853, 3.6274", \
+                        "0.066693, 0.079443, 0.11763, 0.23128, 0.54578, 1.3853, 3.6273", \
+                        "0.089079, 0.10705, 0.14701, 0.24476, 0.54572, 1.3854, 3.6274", \
+                        "0.12601, 0.14805, 0.20145, 0.31378, 0.57490, 1.3854, 3.6276", \
+                        "0.19993, 0.22539, 0.28908, 0.43657, 0.73172, 1.4395, 3.6276");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010202, 0.014512, 0.026046, 0.056813, 0.13899, 0.35847, 0.94468", \
-                        "0.011511, 0.015193, 0.026033, 0.056815, 0.13900, 0.35850, 0.94465", \
-                        "0.017996, 0.021833, 0.030467, 0.057540, 0.13899, 0.35841, 0.94458", \
-                        "0.029349, 0.034860, 0.046715, 0.070339, 0.14117, 0.35845, 0.94479", \
-                        "0.049990, 0.057975, 0.074952, 0.10813, 0.17098, 0.36197, 0.94451", \
-                        "0.089427, 0.10112, 0.12551, 0.17288, 0.26040, 0.42594, 0.94901", \
-                        "0.16832, 0.18512, 0.22079, 0.28888, 0.41315, 0.63727, 1.0769");
+                    values ("0.012340, 0.016744, 0.028533, 0.059992, 0.14399, 0.36834, 0.96740", \
+                        "0.013270, 0.017180, 0.028517, 0.059994, 0.14404, 0.36846, 0.96732", \
+                        "0.019881, 0.023583, 0.032517, 0.060613, 0.14404, 0.36845, 0.96781", \
+                        "0.031996, 0.037189, 0.048706, 0.072840, 0.14596, 0.36845, 0.96783", \
+                        "0.053764, 0.061281, 0.077718, 0.11064, 0.17510, 0.37179, 0.96787", \
+                        "0.095325, 0.10608, 0.12954, 0.17616, 0.26436, 0.43473, 0.97081", \
+                        "0.17686, 0.19244, 0.22685, 0.29335, 0.41755, 0.64419, 1.0974");
                 }
             }
         }

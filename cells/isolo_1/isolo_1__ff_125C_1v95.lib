@@ -51,7 +51,7 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
     }
     cell ("gatelabs__isolo_1") {
         area : 12.512;
-        cell_leakage_power : 1.7373;
+        cell_leakage_power : 1.7372;
         leakage_power () {
             value : 1.2901;
             when : "!A&!SLEEP";
@@ -61,11 +61,11 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 1.9890;
+            value : 1.9889;
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 3.3768;
+            value : 3.3767;
             when : "A&SLEEP";
         }
         pg_pin ("VPWR") {
@@ -92,9 +92,9 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0021383;
-            rise_capacitance : 0.0021389;
-            fall_capacitance : 0.0021377;
+            capacitance : 0.0020921;
+            rise_capacitance : 0.0020923;
+            fall_capacitance : 0.0020920;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0020381;
-            rise_capacitance : 0.0020377;
-            fall_capacitance : 0.0020384;
+            capacitance : 0.0021509;
+            rise_capacitance : 0.0021510;
+            fall_capacitance : 0.0021509;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.077000;
+            max_capacitance : 0.070773;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074566, 0.085984, 0.11536, 0.19151, 0.39247, 0.92775, 2.3567", \
-                        "0.077884, 0.089242, 0.11853, 0.19475, 0.39579, 0.93114, 2.3601", \
-                        "0.085136, 0.096423, 0.12565, 0.20196, 0.40331, 0.93879, 2.3677", \
-                        "0.094691, 0.10595, 0.13521, 0.21161, 0.41315, 0.94893, 2.3780", \
-                        "0.10398, 0.11548, 0.14481, 0.22124, 0.42308, 0.95906, 2.3884", \
-                        "0.10694, 0.11945, 0.14970, 0.22649, 0.42852, 0.96479, 2.3944", \
-                        "0.088793, 0.10286, 0.13622, 0.21480, 0.41818, 0.95521, 2.3849");
+                    values ("0.079842, 0.091505, 0.12184, 0.20125, 0.41162, 0.97237, 2.4693", \
+                        "0.083170, 0.094821, 0.12514, 0.20459, 0.41503, 0.97579, 2.4728", \
+                        "0.090280, 0.10189, 0.13219, 0.21177, 0.42235, 0.98322, 2.4803", \
+                        "0.099312, 0.11094, 0.14127, 0.22091, 0.43171, 0.99279, 2.4899", \
+                        "0.10766, 0.11943, 0.14984, 0.22961, 0.44059, 1.0019, 2.4991", \
+                        "0.10856, 0.12106, 0.15231, 0.23267, 0.44400, 1.0055, 2.5029", \
+                        "0.085154, 0.099248, 0.13300, 0.21507, 0.42882, 0.99111, 2.4887");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063762, 0.068478, 0.079798, 0.10719, 0.17737, 0.36336, 0.85965", \
-                        "0.067005, 0.071722, 0.083055, 0.11046, 0.18065, 0.36666, 0.86291", \
-                        "0.076144, 0.080872, 0.092239, 0.11968, 0.18985, 0.37591, 0.87217", \
-                        "0.094622, 0.099592, 0.11135, 0.13901, 0.20920, 0.39524, 0.89144", \
-                        "0.12271, 0.12813, 0.14076, 0.16961, 0.24066, 0.42661, 0.92273", \
-                        "0.16992, 0.17625, 0.19065, 0.22187, 0.29391, 0.48060, 0.97675", \
-                        "0.25132, 0.25925, 0.27730, 0.31506, 0.39428, 0.58433, 1.0812");
+                    values ("0.064294, 0.068949, 0.080282, 0.10792, 0.17867, 0.36624, 0.86643", \
+                        "0.067714, 0.072374, 0.083714, 0.11135, 0.18211, 0.36965, 0.86978", \
+                        "0.076977, 0.081657, 0.093023, 0.12068, 0.19144, 0.37902, 0.87917", \
+                        "0.095411, 0.10032, 0.11205, 0.13993, 0.21068, 0.39813, 0.89826", \
+                        "0.12371, 0.12900, 0.14148, 0.17042, 0.24201, 0.42947, 0.92951", \
+                        "0.17207, 0.17814, 0.19224, 0.22335, 0.29586, 0.48385, 0.98387", \
+                        "0.25666, 0.26429, 0.28188, 0.31917, 0.39869, 0.59010, 1.0908");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043338, 0.058189, 0.098319, 0.20544, 0.49167, 1.2562, 3.2977", \
-                        "0.043337, 0.058246, 0.098192, 0.20561, 0.49168, 1.2563, 3.2976", \
-                        "0.043437, 0.058278, 0.098293, 0.20557, 0.49179, 1.2563, 3.2978", \
-                        "0.044403, 0.058953, 0.098561, 0.20550, 0.49183, 1.2563, 3.2977", \
-                        "0.046932, 0.060699, 0.099374, 0.20585, 0.49197, 1.2563, 3.2979", \
-                        "0.055142, 0.067626, 0.10373, 0.20757, 0.49254, 1.2564, 3.2979", \
-                        "0.070947, 0.083381, 0.11696, 0.21543, 0.49704, 1.2578, 3.2979");
+                    values ("0.052854, 0.068650, 0.11084, 0.22456, 0.52785, 1.3375, 3.4998", \
+                        "0.052867, 0.068575, 0.11107, 0.22467, 0.52785, 1.3375, 3.4997", \
+                        "0.052832, 0.068617, 0.11108, 0.22468, 0.52770, 1.3374, 3.4998", \
+                        "0.053478, 0.069147, 0.11118, 0.22462, 0.52787, 1.3376, 3.4999", \
+                        "0.055502, 0.070461, 0.11193, 0.22493, 0.52784, 1.3375, 3.4998", \
+                        "0.062186, 0.076131, 0.11571, 0.22644, 0.52854, 1.3376, 3.4998", \
+                        "0.077056, 0.090227, 0.12722, 0.23449, 0.53338, 1.3390, 3.5000");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023277, 0.028047, 0.040579, 0.074475, 0.16786, 0.42025, 1.0936", \
-                        "0.023321, 0.028059, 0.040598, 0.074477, 0.16786, 0.42027, 1.0941", \
-                        "0.023422, 0.028184, 0.040669, 0.074508, 0.16787, 0.42024, 1.0941", \
-                        "0.025830, 0.030453, 0.042449, 0.075287, 0.16795, 0.42019, 1.0939", \
-                        "0.030312, 0.034904, 0.046621, 0.078610, 0.16964, 0.42047, 1.0939", \
-                        "0.038752, 0.043618, 0.055217, 0.085269, 0.17258, 0.42205, 1.0940", \
-                        "0.055331, 0.061162, 0.074287, 0.10466, 0.18731, 0.42790, 1.0963");
+                    values ("0.026679, 0.031464, 0.044088, 0.078533, 0.17382, 0.43175, 1.1205", \
+                        "0.026719, 0.031461, 0.044095, 0.078535, 0.17382, 0.43141, 1.1207", \
+                        "0.026814, 0.031544, 0.044142, 0.078575, 0.17369, 0.43137, 1.1199", \
+                        "0.029085, 0.033721, 0.045880, 0.079397, 0.17393, 0.43180, 1.1205", \
+                        "0.033205, 0.037756, 0.049663, 0.082436, 0.17551, 0.43176, 1.1207", \
+                        "0.041530, 0.046222, 0.057878, 0.088847, 0.17839, 0.43349, 1.1209", \
+                        "0.058290, 0.063811, 0.076661, 0.10762, 0.19301, 0.43970, 1.1225");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011480, 0.013184, 0.017588, 0.029129, 0.059374, 0.14015, 0.35552", \
-                        "0.011242, 0.012943, 0.017356, 0.028819, 0.059132, 0.13996, 0.35537", \
-                        "0.011094, 0.012754, 0.017161, 0.028662, 0.059041, 0.13981, 0.35521", \
-                        "0.011552, 0.013214, 0.017590, 0.029091, 0.059510, 0.14035, 0.35576", \
-                        "0.013907, 0.015551, 0.019909, 0.031406, 0.061855, 0.14275, 0.35821", \
-                        "0.021076, 0.022679, 0.026963, 0.038405, 0.068827, 0.14978, 0.36534", \
-                        "0.039853, 0.041315, 0.045382, 0.056558, 0.086758, 0.16761, 0.38331");
+                    values ("0.011801, 0.013457, 0.017800, 0.029203, 0.059498, 0.14025, 0.35534", \
+                        "0.011624, 0.013272, 0.017613, 0.029024, 0.059329, 0.14008, 0.35518", \
+                        "0.011521, 0.013163, 0.017502, 0.028932, 0.059265, 0.14003, 0.35514", \
+                        "0.012003, 0.013640, 0.017972, 0.029411, 0.059775, 0.14057, 0.35571", \
+                        "0.014199, 0.015826, 0.020151, 0.031602, 0.061985, 0.14282, 0.35802", \
+                        "0.020970, 0.022520, 0.026709, 0.038035, 0.068385, 0.14927, 0.36458", \
+                        "0.039044, 0.040458, 0.044353, 0.055104, 0.084822, 0.16550, 0.38099");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016038, 0.014471, 0.010271, -0.0010039, -0.031204, -0.11191, -0.32749", \
-                        "0.015828, 0.014264, 0.010068, -0.0012078, -0.031403, -0.11210, -0.32766", \
-                        "0.015812, 0.014258, 0.010074, -0.0011823, -0.031365, -0.11206, -0.32761", \
-                        "0.016570, 0.015005, 0.010819, -0.00042946, -0.030599, -0.11127, -0.32678", \
-                        "0.019199, 0.017610, 0.013384, 0.0021158, -0.028033, -0.10870, -0.32422", \
-                        "0.026537, 0.024887, 0.020568, 0.0092064, -0.021012, -0.10170, -0.31718", \
-                        "0.045320, 0.043553, 0.039015, 0.027369, -0.0030738, -0.083869, -0.29945");
+                    values ("0.015315, 0.013731, 0.0094959, -0.0018207, -0.032044, -0.11276, -0.32831", \
+                        "0.015181, 0.013598, 0.0093663, -0.0019474, -0.032167, -0.11288, -0.32845", \
+                        "0.015253, 0.013675, 0.0094504, -0.0018545, -0.032070, -0.11278, -0.32834", \
+                        "0.016075, 0.014490, 0.010257, -0.0010537, -0.031272, -0.11199, -0.32755", \
+                        "0.018685, 0.017080, 0.012814, 0.0014703, -0.028761, -0.10948, -0.32505", \
+                        "0.025856, 0.024204, 0.019857, 0.0084121, -0.021930, -0.10273, -0.31828", \
+                        "0.044113, 0.042363, 0.037838, 0.026134, -0.0044802, -0.085509, -0.30126");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074566, 0.085984, 0.11536, 0.19151, 0.39247, 0.92775, 2.3567", \
-                        "0.077884, 0.089242, 0.11853, 0.19475, 0.39579, 0.93114, 2.3601", \
-                        "0.085136, 0.096423, 0.12565, 0.20196, 0.40331, 0.93879, 2.3677", \
-                        "0.094691, 0.10595, 0.13521, 0.21161, 0.41315, 0.94893, 2.3780", \
-                        "0.10398, 0.11548, 0.14481, 0.22124, 0.42308, 0.95906, 2.3884", \
-                        "0.10694, 0.11945, 0.14970, 0.22649, 0.42852, 0.96479, 2.3944", \
-                        "0.088793, 0.10286, 0.13622, 0.21480, 0.41818, 0.95521, 2.3849");
+                    values ("0.079842, 0.091505, 0.12184, 0.20125, 0.41162, 0.97237, 2.4693", \
+                        "0.083170, 0.094821, 0.12514, 0.20459, 0.41503, 0.97579, 2.4728", \
+                        "0.090280, 0.10189, 0.13219, 0.21177, 0.42235, 0.98322, 2.4803", \
+                        "0.099312, 0.11094, 0.14127, 0.22091, 0.43171, 0.99279, 2.4899", \
+                        "0.10766, 0.11943, 0.14984, 0.22961, 0.44059, 1.0019, 2.4991", \
+                        "0.10856, 0.12106, 0.15231, 0.23267, 0.44400, 1.0055, 2.5029", \
+                        "0.085154, 0.099248, 0.13300, 0.21507, 0.42882, 0.99111, 2.4887");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063762, 0.068478, 0.079798, 0.10719, 0.17737, 0.36336, 0.85965", \
-                        "0.067005, 0.071722, 0.083055, 0.11046, 0.18065, 0.36666, 0.86291", \
-                        "0.076144, 0.080872, 0.092239, 0.11968, 0.18985, 0.37591, 0.87217", \
-                        "0.094622, 0.099592, 0.11135, 0.13901, 0.20920, 0.39524, 0.89144", \
-                        "0.12271, 0.12813, 0.14076, 0.16961, 0.24066, 0.42661, 0.92273", \
-                        "0.16992, 0.17625, 0.19065, 0.22187, 0.29391, 0.48060, 0.97675", \
-                        "0.25132, 0.25925, 0.27730, 0.31506, 0.39428, 0.58433, 1.0812");
+                    values ("0.064294, 0.068949, 0.080282, 0.10792, 0.17867, 0.36624, 0.86643", \
+                        "0.067714, 0.072374, 0.083714, 0.11135, 0.18211, 0.36965, 0.86978", \
+                        "0.076977, 0.081657, 0.093023, 0.12068, 0.19144, 0.37902, 0.87917", \
+                        "0.095411, 0.10032, 0.11205, 0.13993, 0.21068, 0.39813, 0.89826", \
+                        "0.12371, 0.12900, 0.14148, 0.17042, 0.24201, 0.42947, 0.92951", \
+                        "0.17207, 0.17814, 0.19224, 0.22335, 0.29586, 0.48385, 0.98387", \
+                        "0.25666, 0.26429, 0.28188, 0.31917, 0.39869, 0.59010, 1.0908");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043338, 0.058189, 0.098319, 0.20544, 0.49167, 1.2562, 3.2977", \
-                        "0.043337, 0.058246, 0.098192, 0.20561, 0.49168, 1.2563, 3.2976", \
-                        "0.043437, 0.058278, 0.098293, 0.20557, 0.49179, 1.2563, 3.2978", \
-                        "0.044403, 0.058953, 0.098561, 0.20550, 0.49183, 1.2563, 3.2977", \
-                        "0.046932, 0.060699, 0.099374, 0.20585, 0.49197, 1.2563, 3.2979", \
-                        "0.055142, 0.067626, 0.10373, 0.20757, 0.49254, 1.2564, 3.2979", \
-                        "0.070947, 0.083381, 0.11696, 0.21543, 0.49704, 1.2578, 3.2979");
+                    values ("0.052854, 0.068650, 0.11084, 0.22456, 0.52785, 1.3375, 3.4998", \
+                        "0.052867, 0.068575, 0.11107, 0.22467, 0.52785, 1.3375, 3.4997", \
+                        "0.052832, 0.068617, 0.11108, 0.22468, 0.52770, 1.3374, 3.4998", \
+                        "0.053478, 0.069147, 0.11118, 0.22462, 0.52787, 1.3376, 3.4999", \
+                        "0.055502, 0.070461, 0.11193, 0.22493, 0.52784, 1.3375, 3.4998", \
+                        "0.062186, 0.076131, 0.11571, 0.22644, 0.52854, 1.3376, 3.4998", \
+                        "0.077056, 0.090227, 0.12722, 0.23449, 0.53338, 1.3390, 3.5000");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023277, 0.028047, 0.040579, 0.074475, 0.16786, 0.42025, 1.0936", \
-                        "0.023321, 0.028059, 0.040598, 0.074477, 0.16786, 0.42027, 1.0941", \
-                        "0.023422, 0.028184, 0.040669, 0.074508, 0.16787, 0.42024, 1.0941", \
-                        "0.025830, 0.030453, 0.042449, 0.075287, 0.16795, 0.42019, 1.0939", \
-                        "0.030312, 0.034904, 0.046621, 0.078610, 0.16964, 0.42047, 1.0939", \
-                        "0.038752, 0.043618, 0.055217, 0.085269, 0.17258, 0.42205, 1.0940", \
-                        "0.055331, 0.061162, 0.074287, 0.10466, 0.18731, 0.42790, 1.0963");
+                    values ("0.026679, 0.031464, 0.044088, 0.078533, 0.17382, 0.43175, 1.1205", \
+                        "0.026719, 0.031461, 0.044095, 0.078535, 0.17382, 0.43141, 1.1207", \
+                        "0.026814, 0.031544, 0.044142, 0.078575, 0.17369, 0.43137, 1.1199", \
+                        "0.029085, 0.033721, 0.045880, 0.079397, 0.17393, 0.43180, 1.1205", \
+                        "0.033205, 0.037756, 0.049663, 0.082436, 0.17551, 0.43176, 1.1207", \
+                        "0.041530, 0.046222, 0.057878, 0.088847, 0.17839, 0.43349, 1.1209", \
+                        "0.058290, 0.063811, 0.076661, 0.10762, 0.19301, 0.43970, 1.1225");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035497, 0.046848, 0.076075, 0.15208, 0.35296, 0.88825, 2.3171", \
-                        "0.037924, 0.049028, 0.078289, 0.15464, 0.35591, 0.89142, 2.3204", \
-                        "0.046819, 0.057306, 0.085694, 0.16169, 0.36317, 0.89889, 2.3281", \
-                        "0.062667, 0.076335, 0.10685, 0.18093, 0.38125, 0.91672, 2.3459", \
-                        "0.089730, 0.10687, 0.14665, 0.23116, 0.42738, 0.95997, 2.3879", \
-                        "0.14139, 0.16319, 0.21281, 0.32169, 0.54422, 1.0674, 2.4885", \
-                        "0.24285, 0.27169, 0.33629, 0.47332, 0.76078, 1.3357, 2.7353");
+                    values ("0.041973, 0.053778, 0.084246, 0.16376, 0.37422, 0.93498, 2.4320", \
+                        "0.044264, 0.055917, 0.086474, 0.16635, 0.37711, 0.93808, 2.4352", \
+                        "0.052722, 0.063793, 0.093704, 0.17334, 0.38434, 0.94555, 2.4428", \
+                        "0.070583, 0.083989, 0.11448, 0.19232, 0.40228, 0.96324, 2.4605", \
+                        "0.099780, 0.11669, 0.15654, 0.24213, 0.44798, 1.0061, 2.5021", \
+                        "0.15502, 0.17626, 0.22568, 0.33609, 0.56378, 1.1125, 2.6018", \
+                        "0.26305, 0.29075, 0.35452, 0.49256, 0.78626, 1.3788, 2.8465");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016632, 0.020520, 0.030597, 0.056884, 0.12661, 0.31242, 0.80861", \
-                        "0.020232, 0.024123, 0.034237, 0.060632, 0.13042, 0.31630, 0.81244", \
-                        "0.025159, 0.030806, 0.042825, 0.069221, 0.13901, 0.32490, 0.82103", \
-                        "0.028354, 0.036669, 0.054449, 0.088936, 0.15917, 0.34484, 0.84083", \
-                        "0.025396, 0.037518, 0.063457, 0.11394, 0.20554, 0.39152, 0.88678", \
-                        "0.0040055, 0.021652, 0.059270, 0.13290, 0.26637, 0.50133, 0.99457", \
-                        "-0.064138, -0.039569, 0.014180, 0.12062, 0.31539, 0.65716, 1.2501");
+                    values ("0.018700, 0.022620, 0.032750, 0.059255, 0.12954, 0.31691, 0.81697", \
+                        "0.022316, 0.026232, 0.036408, 0.063003, 0.13334, 0.32072, 0.82077", \
+                        "0.028227, 0.033537, 0.045090, 0.071603, 0.14194, 0.32935, 0.82933", \
+                        "0.032646, 0.040477, 0.057648, 0.091497, 0.16205, 0.34920, 0.84923", \
+                        "0.031291, 0.042611, 0.067723, 0.11735, 0.20856, 0.39577, 0.89512", \
+                        "0.011447, 0.028104, 0.064535, 0.13708, 0.27011, 0.50533, 1.0026", \
+                        "-0.056070, -0.032579, 0.019621, 0.12491, 0.31945, 0.66196, 1.2571");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042540, 0.057717, 0.098195, 0.20549, 0.49171, 1.2562, 3.2977", \
-                        "0.042285, 0.057598, 0.098140, 0.20559, 0.49171, 1.2563, 3.2978", \
-                        "0.045927, 0.059351, 0.097876, 0.20562, 0.49180, 1.2563, 3.2977", \
-                        "0.060291, 0.072791, 0.10611, 0.20599, 0.49186, 1.2563, 3.2978", \
-                        "0.077333, 0.095031, 0.13638, 0.22635, 0.49247, 1.2563, 3.2979", \
-                        "0.11662, 0.13539, 0.18366, 0.29388, 0.53651, 1.2567, 3.2978", \
-                        "0.20110, 0.22293, 0.27657, 0.40510, 0.69311, 1.3429, 3.2977");
+                    values ("0.051957, 0.068067, 0.11081, 0.22468, 0.52786, 1.3376, 3.4999", \
+                        "0.051737, 0.067931, 0.11078, 0.22468, 0.52772, 1.3375, 3.4998", \
+                        "0.054235, 0.068690, 0.11064, 0.22469, 0.52780, 1.3376, 3.4999", \
+                        "0.068502, 0.080971, 0.11725, 0.22463, 0.52782, 1.3376, 3.4998", \
+                        "0.087715, 0.10541, 0.14778, 0.24298, 0.52825, 1.3376, 3.4999", \
+                        "0.12700, 0.14669, 0.19605, 0.31037, 0.56848, 1.3376, 3.4999", \
+                        "0.21289, 0.23492, 0.28953, 0.42270, 0.72284, 1.4170, 3.4999");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011820, 0.016740, 0.029978, 0.065352, 0.15981, 0.41208, 1.0857", \
-                        "0.012859, 0.017255, 0.030014, 0.065363, 0.15980, 0.41221, 1.0855", \
-                        "0.019422, 0.023727, 0.033892, 0.065814, 0.15983, 0.41188, 1.0857", \
-                        "0.031515, 0.037350, 0.050228, 0.077586, 0.16122, 0.41214, 1.0853", \
-                        "0.055074, 0.063289, 0.080814, 0.11607, 0.18879, 0.41452, 1.0856", \
-                        "0.10166, 0.11358, 0.13872, 0.18719, 0.27965, 0.47253, 1.0877", \
-                        "0.19628, 0.21357, 0.25038, 0.32063, 0.44771, 0.68502, 1.2020");
+                    values ("0.014267, 0.019304, 0.032809, 0.069023, 0.16545, 0.42373, 1.1124", \
+                        "0.014949, 0.019605, 0.032868, 0.069009, 0.16554, 0.42346, 1.1116", \
+                        "0.021554, 0.025609, 0.036231, 0.069386, 0.16566, 0.42355, 1.1123", \
+                        "0.034327, 0.039874, 0.052544, 0.080563, 0.16692, 0.42358, 1.1121", \
+                        "0.059000, 0.066766, 0.083732, 0.11904, 0.19376, 0.42528, 1.1124", \
+                        "0.10763, 0.11875, 0.14296, 0.19068, 0.28417, 0.48348, 1.1139", \
+                        "0.20513, 0.22140, 0.25704, 0.32600, 0.45269, 0.69365, 1.2271");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0089707, 0.010654, 0.015048, 0.026471, 0.056794, 0.13757, 0.35295", \
-                        "0.0088023, 0.010460, 0.014876, 0.026398, 0.056753, 0.13755, 0.35295", \
-                        "0.0089311, 0.010516, 0.014820, 0.026297, 0.056655, 0.13752, 0.35293", \
-                        "0.0096851, 0.011176, 0.015262, 0.026462, 0.056697, 0.13750, 0.35292", \
-                        "0.011900, 0.013252, 0.017066, 0.027782, 0.057416, 0.13780, 0.35305", \
-                        "0.017753, 0.018851, 0.022203, 0.032161, 0.060618, 0.13963, 0.35392", \
-                        "0.032325, 0.033058, 0.035595, 0.044198, 0.070725, 0.14692, 0.35814");
+                    values ("0.010321, 0.011999, 0.016364, 0.027783, 0.058089, 0.13884, 0.35395", \
+                        "0.010157, 0.011823, 0.016205, 0.027680, 0.058038, 0.13882, 0.35395", \
+                        "0.010236, 0.011833, 0.016132, 0.027575, 0.057968, 0.13879, 0.35394", \
+                        "0.010935, 0.012436, 0.016540, 0.027743, 0.057994, 0.13878, 0.35395", \
+                        "0.013045, 0.014419, 0.018262, 0.029004, 0.058675, 0.13907, 0.35409", \
+                        "0.018666, 0.019813, 0.023226, 0.033238, 0.061751, 0.14083, 0.35495", \
+                        "0.032762, 0.033562, 0.036212, 0.044933, 0.071551, 0.14784, 0.35904");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("-0.0011858, -0.0026774, -0.0068043, -0.018041, -0.048219, -0.12893, -0.34449", \
-                        "-0.0013049, -0.0027954, -0.0068752, -0.018041, -0.048208, -0.12887, -0.34455", \
-                        "-0.0013602, -0.0028609, -0.0069574, -0.018091, -0.048190, -0.12885, -0.34440", \
-                        "-0.00086928, -0.0025109, -0.0067623, -0.018018, -0.048154, -0.12882, -0.34436", \
-                        "0.0012350, -0.00061707, -0.0053318, -0.017137, -0.047673, -0.12857, -0.34426", \
-                        "0.0071860, 0.0050643, -0.00025324, -0.013281, -0.045267, -0.12722, -0.34356", \
-                        "0.021942, 0.019546, 0.013535, -0.0010996, -0.036138, -0.12155, -0.34040");
+                    values ("-0.0012065, -0.0027261, -0.0068770, -0.018126, -0.048320, -0.12903, -0.34460", \
+                        "-0.0013021, -0.0028029, -0.0069151, -0.018113, -0.048269, -0.12896, -0.34452", \
+                        "-0.0013436, -0.0028667, -0.0069764, -0.018142, -0.048260, -0.12893, -0.34448", \
+                        "-0.00092876, -0.0025507, -0.0068009, -0.018057, -0.048209, -0.12889, -0.34445", \
+                        "0.0010268, -0.00080113, -0.0054546, -0.017217, -0.047737, -0.12864, -0.34432", \
+                        "0.0067092, 0.0046362, -0.00060206, -0.013518, -0.045404, -0.12732, -0.34364", \
+                        "0.021013, 0.018673, 0.012757, -0.0017327, -0.036577, -0.12182, -0.34056");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isolo_1__ff_125C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035497, 0.046848, 0.076075, 0.15208, 0.35296, 0.88825, 2.3171", \
-                        "0.037924, 0.049028, 0.078289, 0.15464, 0.35591, 0.89142, 2.3204", \
-                        "0.046819, 0.057306, 0.085694, 0.16169, 0.36317, 0.89889, 2.3281", \
-                        "0.062667, 0.076335, 0.10685, 0.18093, 0.38125, 0.91672, 2.3459", \
-                        "0.089730, 0.10687, 0.14665, 0.23116, 0.42738, 0.95997, 2.3879", \
-                        "0.14139, 0.16319, 0.21281, 0.32169, 0.54422, 1.0674, 2.4885", \
-                        "0.24285, 0.27169, 0.33629, 0.47332, 0.76078, 1.3357, 2.7353");
+                    values ("0.041973, 0.053778, 0.084246, 0.16376, 0.37422, 0.93498, 2.4320", \
+                        "0.044264, 0.055917, 0.086474, 0.16635, 0.37711, 0.93808, 2.4352", \
+                        "0.052722, 0.063793, 0.093704, 0.17334, 0.38434, 0.94555, 2.4428", \
+                        "0.070583, 0.083989, 0.11448, 0.19232, 0.40228, 0.96324, 2.4605", \
+                        "0.099780, 0.11669, 0.15654, 0.24213, 0.44798, 1.0061, 2.5021", \
+                        "0.15502, 0.17626, 0.22568, 0.33609, 0.56378, 1.1125, 2.6018", \
+                        "0.26305, 0.29075, 0.35452, 0.49256, 0.78626, 1.3788, 2.8465");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016632, 0.020520, 0.030597, 0.056884, 0.12661, 0.31242, 0.80861", \
-                        "0.020232, 0.024123, 0.034237, 0.060632, 0.13042, 0.31630, 0.81244", \
-                        "0.025159, 0.030806, 0.042825, 0.069221, 0.13901, 0.32490, 0.82103", \
-                        "0.028354, 0.036669, 0.054449, 0.088936, 0.15917, 0.34484, 0.84083", \
-                        "0.025396, 0.037518, 0.063457, 0.11394, 0.20554, 0.39152, 0.88678", \
-                        "0.0040055, 0.021652, 0.059270, 0.13290, 0.26637, 0.50133, 0.99457", \
-                        "-0.064138, -0.039569, 0.014180, 0.12062, 0.31539, 0.65716, 1.2501");
+                    values ("0.018700, 0.022620, 0.032750, 0.059255, 0.12954, 0.31691, 0.81697", \
+                        "0.022316, 0.026232, 0.036408, 0.063003, 0.13334, 0.32072, 0.82077", \
+                        "0.028227, 0.033537, 0.045090, 0.071603, 0.14194, 0.32935, 0.82933", \
+                        "0.032646, 0.040477, 0.057648, 0.091497, 0.16205, 0.34920, 0.84923", \
+                        "0.031291, 0.042611, 0.067723, 0.11735, 0.20856, 0.39577, 0.89512", \
+                        "0.011447, 0.028104, 0.064535, 0.13708, 0.27011, 0.50533, 1.0026", \
+                        "-0.056070, -0.032579, 0.019621, 0.12491, 0.31945, 0.66196, 1.2571");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042540, 0.057717, 0.098195, 0.20549, 0.49171, 1.2562, 3.2977", \
-                        "0.042285, 0.057598, 0.098140, 0.20559, 0.49171, 1.2563, 3.2978", \
-                        "0.045927, 0.059351, 0.097876, 0.20562, 0.49180, 1.2563, 3.2977", \
-                        "0.060291, 0.072791, 0.10611, 0.20599, 0.49186, 1.2563, 3.2978", \
-                        "0.077333, 0.095031, 0.13638, 0.22635, 0.49247, 1.2563, 3.2979", \
-                        "0.11662, 0.13539, 0.18366, 0.29388, 0.53651, 1.2567, 3.2978", \
-                        "0.20110, 0.22293, 0.27657, 0.40510, 0.69311, 1.3429, 3.2977");
+                    values ("0.051957, 0.068067, 0.11081, 0.22468, 0.52786, 1.3376, 3.4999", \
+                        "0.051737, 0.067931, 0.11078, 0.22468, 0.52772, 1.3375, 3.4998", \
+                        "0.054235, 0.068690, 0.11064, 0.22469, 0.52780, 1.3376, 3.4999", \
+                        "0.068502, 0.080971, 0.11725, 0.22463, 0.52782, 1.3376, 3.4998", \
+                        "0.087715, 0.10541, 0.14778, 0.24298, 0.52825, 1.3376, 3.4999", \
+                        "0.12700, 0.14669, 0.19605, 0.31037, 0.56848, 1.3376, 3.4999", \
+                        "0.21289, 0.23492, 0.28953, 0.42270, 0.72284, 1.4170, 3.4999");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011820, 0.016740, 0.029978, 0.065352, 0.15981, 0.41208, 1.0857", \
-                        "0.012859, 0.017255, 0.030014, 0.065363, 0.15980, 0.41221, 1.0855", \
-                        "0.019422, 0.023727, 0.033892, 0.065814, 0.15983, 0.41188, 1.0857", \
-                        "0.031515, 0.037350, 0.050228, 0.077586, 0.16122, 0.41214, 1.0853", \
-                        "0.055074, 0.063289, 0.080814, 0.11607, 0.18879, 0.41452, 1.0856", \
-                        "0.10166, 0.11358, 0.13872, 0.18719, 0.27965, 0.47253, 1.0877", \
-                        "0.19628, 0.21357, 0.25038, 0.32063, 0.44771, 0.68502, 1.2020");
+                    values ("0.014267, 0.019304, 0.032809, 0.069023, 0.16545, 0.42373, 1.1124", \
+                        "0.014949, 0.019605, 0.032868, 0.069009, 0.16554, 0.42346, 1.1116", \
+                        "0.021554, 0.025609, 0.036231, 0.069386, 0.16566, 0.42355, 1.1123", \
+                        "0.034327, 0.039874, 0.052544, 0.080563, 0.16692, 0.42358, 1.1121", \
+                        "0.059000, 0.066766, 0.083732, 0.11904, 0.19376, 0.42528, 1.1124", \
+                        "0.10763, 0.11875, 0.14296, 0.19068, 0.28417, 0.48348, 1.1139", \
+                        "0.20513, 0.22140, 0.25704, 0.32600, 0.45269, 0.69365, 1.2271");
                 }
             }
         }

@@ -92,9 +92,9 @@ library ("gatelabs__isolo_1__ff_n40C_1v95") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0020240;
-            rise_capacitance : 0.0020230;
-            fall_capacitance : 0.0020249;
+            capacitance : 0.0019793;
+            rise_capacitance : 0.0019793;
+            fall_capacitance : 0.0019792;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isolo_1__ff_n40C_1v95") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0019247;
-            rise_capacitance : 0.0019240;
-            fall_capacitance : 0.0019255;
+            capacitance : 0.0020380;
+            rise_capacitance : 0.0020382;
+            fall_capacitance : 0.0020378;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isolo_1__ff_n40C_1v95") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.072158;
+            max_capacitance : 0.066395;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isolo_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072034, 0.084704, 0.11758, 0.20303, 0.42880, 1.0302, 2.6358", \
-                        "0.075815, 0.088450, 0.12123, 0.20680, 0.43269, 1.0342, 2.6397", \
-                        "0.084053, 0.096485, 0.12918, 0.21489, 0.44107, 1.0428, 2.6485", \
-                        "0.094444, 0.10686, 0.13950, 0.22518, 0.45164, 1.0536, 2.6595", \
-                        "0.10293, 0.11532, 0.14774, 0.23337, 0.46000, 1.0623, 2.6683", \
-                        "0.099227, 0.11194, 0.14439, 0.22979, 0.45633, 1.0590, 2.6652", \
-                        "0.056544, 0.071076, 0.10537, 0.19091, 0.41743, 1.0201, 2.6267");
+                    values ("0.078121, 0.091121, 0.12517, 0.21441, 0.45106, 1.0822, 2.7671", \
+                        "0.081951, 0.094921, 0.12890, 0.21824, 0.45502, 1.0862, 2.7712", \
+                        "0.089914, 0.10279, 0.13681, 0.22632, 0.46325, 1.0946, 2.7796", \
+                        "0.099786, 0.11265, 0.14663, 0.23618, 0.47335, 1.1048, 2.7899", \
+                        "0.10741, 0.12028, 0.15411, 0.24359, 0.48097, 1.1127, 2.7979", \
+                        "0.10238, 0.11537, 0.14920, 0.23860, 0.47597, 1.1079, 2.7933", \
+                        "0.057680, 0.071952, 0.10692, 0.19654, 0.43396, 1.0660, 2.7517");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059513, 0.063575, 0.073151, 0.095753, 0.15252, 0.30246, 0.70220", \
-                        "0.064123, 0.068184, 0.077767, 0.10037, 0.15715, 0.30709, 0.70684", \
-                        "0.076124, 0.080199, 0.089810, 0.11244, 0.16923, 0.31919, 0.71894", \
-                        "0.10279, 0.10701, 0.11684, 0.13964, 0.19647, 0.34641, 0.74616", \
-                        "0.14702, 0.15182, 0.16265, 0.18666, 0.24436, 0.39421, 0.79387", \
-                        "0.21880, 0.22473, 0.23780, 0.26444, 0.32319, 0.47365, 0.87340", \
-                        "0.34603, 0.35361, 0.37024, 0.40286, 0.46625, 0.61665, 1.0166");
+                    values ("0.060219, 0.064210, 0.073798, 0.096637, 0.15397, 0.30532, 0.70886", \
+                        "0.065018, 0.069004, 0.078611, 0.10144, 0.15879, 0.31013, 0.71367", \
+                        "0.077165, 0.081160, 0.090772, 0.11363, 0.17100, 0.32235, 0.72588", \
+                        "0.10376, 0.10791, 0.11772, 0.14073, 0.19812, 0.34947, 0.75297", \
+                        "0.14775, 0.15236, 0.16305, 0.18719, 0.24550, 0.39679, 0.80026", \
+                        "0.21950, 0.22512, 0.23780, 0.26427, 0.32354, 0.47551, 0.87914", \
+                        "0.34749, 0.35469, 0.37069, 0.40273, 0.46628, 0.61826, 1.0222");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044155, 0.060713, 0.10491, 0.22296, 0.53818, 1.3794, 3.6258", \
-                        "0.044227, 0.060786, 0.10495, 0.22311, 0.53820, 1.3794, 3.6257", \
-                        "0.044256, 0.060737, 0.10500, 0.22309, 0.53809, 1.3794, 3.6257", \
-                        "0.044533, 0.061024, 0.10517, 0.22326, 0.53816, 1.3794, 3.6257", \
-                        "0.045145, 0.061381, 0.10526, 0.22328, 0.53817, 1.3794, 3.6258", \
-                        "0.048132, 0.063442, 0.10595, 0.22355, 0.53847, 1.3794, 3.6258", \
-                        "0.057902, 0.071690, 0.11087, 0.22455, 0.53889, 1.3796, 3.6259");
+                    values ("0.054255, 0.071696, 0.11856, 0.24320, 0.57604, 1.4648, 3.8376", \
+                        "0.054252, 0.071731, 0.11853, 0.24310, 0.57610, 1.4647, 3.8377", \
+                        "0.054280, 0.071700, 0.11853, 0.24337, 0.57605, 1.4648, 3.8377", \
+                        "0.054492, 0.071894, 0.11864, 0.24339, 0.57609, 1.4648, 3.8378", \
+                        "0.054976, 0.072223, 0.11871, 0.24337, 0.57609, 1.4646, 3.8377", \
+                        "0.057038, 0.073508, 0.11908, 0.24367, 0.57627, 1.4646, 3.8378", \
+                        "0.064587, 0.079858, 0.12282, 0.24460, 0.57667, 1.4651, 3.8379");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017868, 0.021739, 0.031627, 0.057884, 0.13031, 0.32751, 0.85499", \
-                        "0.017879, 0.021745, 0.031630, 0.057879, 0.13032, 0.32752, 0.85507", \
-                        "0.017919, 0.021783, 0.031649, 0.057878, 0.13032, 0.32752, 0.85499", \
-                        "0.019275, 0.023058, 0.032607, 0.058320, 0.13039, 0.32751, 0.85499", \
-                        "0.023737, 0.027498, 0.036715, 0.061460, 0.13191, 0.32768, 0.85506", \
-                        "0.031512, 0.035753, 0.045273, 0.068094, 0.13484, 0.32924, 0.85554", \
-                        "0.043092, 0.048483, 0.059952, 0.083263, 0.14351, 0.33082, 0.85702");
+                    values ("0.020491, 0.024337, 0.034311, 0.060973, 0.13472, 0.33602, 0.87462", \
+                        "0.020491, 0.024336, 0.034303, 0.060969, 0.13472, 0.33602, 0.87464", \
+                        "0.020509, 0.024349, 0.034311, 0.060970, 0.13473, 0.33600, 0.87462", \
+                        "0.021738, 0.025506, 0.035219, 0.061384, 0.13482, 0.33594, 0.87461", \
+                        "0.025853, 0.029523, 0.038941, 0.064314, 0.13635, 0.33619, 0.87456", \
+                        "0.033407, 0.037365, 0.046667, 0.070284, 0.13895, 0.33772, 0.87506", \
+                        "0.044845, 0.049813, 0.060614, 0.084167, 0.14684, 0.33899, 0.87655");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isolo_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010634, 0.012315, 0.016717, 0.028169, 0.058480, 0.13925, 0.35443", \
-                        "0.010393, 0.012058, 0.016450, 0.027908, 0.058257, 0.13903, 0.35421", \
-                        "0.010039, 0.011698, 0.016083, 0.027558, 0.057941, 0.13875, 0.35390", \
-                        "0.0098138, 0.011454, 0.015812, 0.027302, 0.057722, 0.13856, 0.35379", \
-                        "0.0099442, 0.011575, 0.015906, 0.027385, 0.057815, 0.13870, 0.35400", \
-                        "0.011033, 0.012656, 0.016965, 0.028415, 0.058841, 0.13978, 0.35519", \
-                        "0.014730, 0.016352, 0.020657, 0.032086, 0.062479, 0.14344, 0.35902");
+                    values ("0.010884, 0.012535, 0.016872, 0.028270, 0.058554, 0.13928, 0.35406", \
+                        "0.010683, 0.012328, 0.016664, 0.028076, 0.058372, 0.13911, 0.35389", \
+                        "0.010403, 0.012038, 0.016371, 0.027803, 0.058131, 0.13888, 0.35369", \
+                        "0.010221, 0.011848, 0.016168, 0.027604, 0.057962, 0.13874, 0.35358", \
+                        "0.010385, 0.012003, 0.016306, 0.027734, 0.058109, 0.13892, 0.35383", \
+                        "0.011427, 0.013038, 0.017330, 0.028740, 0.059107, 0.13997, 0.35503", \
+                        "0.014940, 0.016515, 0.020734, 0.032071, 0.062400, 0.14328, 0.35860");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014759, 0.013190, 0.0089743, -0.0022991, -0.032501, -0.11321, -0.32882", \
-                        "0.014497, 0.012929, 0.0087402, -0.0025459, -0.032756, -0.11349, -0.32895", \
-                        "0.014275, 0.012722, 0.0085367, -0.0027348, -0.032919, -0.11364, -0.32914", \
-                        "0.014171, 0.012626, 0.0084606, -0.0027787, -0.032944, -0.11365, -0.32923", \
-                        "0.014448, 0.012905, 0.0087461, -0.0024711, -0.032602, -0.11328, -0.32882", \
-                        "0.015666, 0.014118, 0.0099503, -0.0012526, -0.031369, -0.11200, -0.32753", \
-                        "0.019391, 0.017814, 0.013614, 0.0023909, -0.027713, -0.10834, -0.32385");
+                    values ("0.014083, 0.012502, 0.0082725, -0.0030397, -0.033260, -0.11398, -0.32955", \
+                        "0.013913, 0.012335, 0.0081078, -0.0032025, -0.033424, -0.11414, -0.32971", \
+                        "0.013770, 0.012197, 0.0079792, -0.0033216, -0.033538, -0.11425, -0.32982", \
+                        "0.013757, 0.012190, 0.0079853, -0.0032974, -0.033501, -0.11421, -0.32977", \
+                        "0.014088, 0.012530, 0.0083250, -0.0029432, -0.033125, -0.11382, -0.32939", \
+                        "0.015342, 0.013769, 0.0095632, -0.0017048, -0.031891, -0.11257, -0.32812", \
+                        "0.019030, 0.017441, 0.013210, 0.0019204, -0.028282, -0.10899, -0.32456");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isolo_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072034, 0.084704, 0.11758, 0.20303, 0.42880, 1.0302, 2.6358", \
-                        "0.075815, 0.088450, 0.12123, 0.20680, 0.43269, 1.0342, 2.6397", \
-                        "0.084053, 0.096485, 0.12918, 0.21489, 0.44107, 1.0428, 2.6485", \
-                        "0.094444, 0.10686, 0.13950, 0.22518, 0.45164, 1.0536, 2.6595", \
-                        "0.10293, 0.11532, 0.14774, 0.23337, 0.46000, 1.0623, 2.6683", \
-                        "0.099227, 0.11194, 0.14439, 0.22979, 0.45633, 1.0590, 2.6652", \
-                        "0.056544, 0.071076, 0.10537, 0.19091, 0.41743, 1.0201, 2.6267");
+                    values ("0.078121, 0.091121, 0.12517, 0.21441, 0.45106, 1.0822, 2.7671", \
+                        "0.081951, 0.094921, 0.12890, 0.21824, 0.45502, 1.0862, 2.7712", \
+                        "0.089914, 0.10279, 0.13681, 0.22632, 0.46325, 1.0946, 2.7796", \
+                        "0.099786, 0.11265, 0.14663, 0.23618, 0.47335, 1.1048, 2.7899", \
+                        "0.10741, 0.12028, 0.15411, 0.24359, 0.48097, 1.1127, 2.7979", \
+                        "0.10238, 0.11537, 0.14920, 0.23860, 0.47597, 1.1079, 2.7933", \
+                        "0.057680, 0.071952, 0.10692, 0.19654, 0.43396, 1.0660, 2.7517");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059513, 0.063575, 0.073151, 0.095753, 0.15252, 0.30246, 0.70220", \
-                        "0.064123, 0.068184, 0.077767, 0.10037, 0.15715, 0.30709, 0.70684", \
-                        "0.076124, 0.080199, 0.089810, 0.11244, 0.16923, 0.31919, 0.71894", \
-                        "0.10279, 0.10701, 0.11684, 0.13964, 0.19647, 0.34641, 0.74616", \
-                        "0.14702, 0.15182, 0.16265, 0.18666, 0.24436, 0.39421, 0.79387", \
-                        "0.21880, 0.22473, 0.23780, 0.26444, 0.32319, 0.47365, 0.87340", \
-                        "0.34603, 0.35361, 0.37024, 0.40286, 0.46625, 0.61665, 1.0166");
+                    values ("0.060219, 0.064210, 0.073798, 0.096637, 0.15397, 0.30532, 0.70886", \
+                        "0.065018, 0.069004, 0.078611, 0.10144, 0.15879, 0.31013, 0.71367", \
+                        "0.077165, 0.081160, 0.090772, 0.11363, 0.17100, 0.32235, 0.72588", \
+                        "0.10376, 0.10791, 0.11772, 0.14073, 0.19812, 0.34947, 0.75297", \
+                        "0.14775, 0.15236, 0.16305, 0.18719, 0.24550, 0.39679, 0.80026", \
+                        "0.21950, 0.22512, 0.23780, 0.26427, 0.32354, 0.47551, 0.87914", \
+                        "0.34749, 0.35469, 0.37069, 0.40273, 0.46628, 0.61826, 1.0222");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044155, 0.060713, 0.10491, 0.22296, 0.53818, 1.3794, 3.6258", \
-                        "0.044227, 0.060786, 0.10495, 0.22311, 0.53820, 1.3794, 3.6257", \
-                        "0.044256, 0.060737, 0.10500, 0.22309, 0.53809, 1.3794, 3.6257", \
-                        "0.044533, 0.061024, 0.10517, 0.22326, 0.53816, 1.3794, 3.6257", \
-                        "0.045145, 0.061381, 0.10526, 0.22328, 0.53817, 1.3794, 3.6258", \
-                        "0.048132, 0.063442, 0.10595, 0.22355, 0.53847, 1.3794, 3.6258", \
-                        "0.057902, 0.071690, 0.11087, 0.22455, 0.53889, 1.3796, 3.6259");
+                    values ("0.054255, 0.071696, 0.11856, 0.24320, 0.57604, 1.4648, 3.8376", \
+                        "0.054252, 0.071731, 0.11853, 0.24310, 0.57610, 1.4647, 3.8377", \
+                        "0.054280, 0.071700, 0.11853, 0.24337, 0.57605, 1.4648, 3.8377", \
+                        "0.054492, 0.071894, 0.11864, 0.24339, 0.57609, 1.4648, 3.8378", \
+                        "0.054976, 0.072223, 0.11871, 0.24337, 0.57609, 1.4646, 3.8377", \
+                        "0.057038, 0.073508, 0.11908, 0.24367, 0.57627, 1.4646, 3.8378", \
+                        "0.064587, 0.079858, 0.12282, 0.24460, 0.57667, 1.4651, 3.8379");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017868, 0.021739, 0.031627, 0.057884, 0.13031, 0.32751, 0.85499", \
-                        "0.017879, 0.021745, 0.031630, 0.057879, 0.13032, 0.32752, 0.85507", \
-                        "0.017919, 0.021783, 0.031649, 0.057878, 0.13032, 0.32752, 0.85499", \
-                        "0.019275, 0.023058, 0.032607, 0.058320, 0.13039, 0.32751, 0.85499", \
-                        "0.023737, 0.027498, 0.036715, 0.061460, 0.13191, 0.32768, 0.85506", \
-                        "0.031512, 0.035753, 0.045273, 0.068094, 0.13484, 0.32924, 0.85554", \
-                        "0.043092, 0.048483, 0.059952, 0.083263, 0.14351, 0.33082, 0.85702");
+                    values ("0.020491, 0.024337, 0.034311, 0.060973, 0.13472, 0.33602, 0.87462", \
+                        "0.020491, 0.024336, 0.034303, 0.060969, 0.13472, 0.33602, 0.87464", \
+                        "0.020509, 0.024349, 0.034311, 0.060970, 0.13473, 0.33600, 0.87462", \
+                        "0.021738, 0.025506, 0.035219, 0.061384, 0.13482, 0.33594, 0.87461", \
+                        "0.025853, 0.029523, 0.038941, 0.064314, 0.13635, 0.33619, 0.87456", \
+                        "0.033407, 0.037365, 0.046667, 0.070284, 0.13895, 0.33772, 0.87506", \
+                        "0.044845, 0.049813, 0.060614, 0.084167, 0.14684, 0.33899, 0.87655");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isolo_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038897, 0.051594, 0.084351, 0.16975, 0.39548, 0.99693, 2.6025", \
-                        "0.042551, 0.055106, 0.087921, 0.17374, 0.39992, 1.0017, 2.6074", \
-                        "0.053711, 0.065819, 0.098219, 0.18396, 0.41057, 1.0128, 2.6187", \
-                        "0.078137, 0.092620, 0.12485, 0.20974, 0.43613, 1.0387, 2.6451", \
-                        "0.11721, 0.13820, 0.18322, 0.27254, 0.49740, 1.0995, 2.7061", \
-                        "0.18401, 0.21337, 0.27792, 0.40512, 0.64335, 1.2423, 2.8477", \
-                        "0.31325, 0.35154, 0.43844, 0.61932, 0.95570, 1.5792, 3.1784");
+                    values ("0.046102, 0.059307, 0.093522, 0.18296, 0.41971, 1.0510, 2.7360", \
+                        "0.049648, 0.062794, 0.097141, 0.18702, 0.42422, 1.0557, 2.7408", \
+                        "0.060476, 0.073301, 0.10735, 0.19726, 0.43492, 1.0668, 2.7521", \
+                        "0.086529, 0.10052, 0.13372, 0.22289, 0.46041, 1.0927, 2.7784", \
+                        "0.12914, 0.14941, 0.19378, 0.28535, 0.52142, 1.1533, 2.8392", \
+                        "0.20050, 0.22907, 0.29292, 0.42077, 0.66666, 1.2956, 2.9804", \
+                        "0.33550, 0.37270, 0.45928, 0.64133, 0.98346, 1.6310, 3.3097");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013696, 0.016819, 0.024893, 0.046031, 0.10215, 0.25183, 0.65146", \
-                        "0.017646, 0.020939, 0.029063, 0.050267, 0.10648, 0.25621, 0.65570", \
-                        "0.022510, 0.027627, 0.038319, 0.060013, 0.11624, 0.26587, 0.66557", \
-                        "0.025589, 0.033552, 0.050046, 0.080858, 0.13891, 0.28841, 0.68799", \
-                        "0.021564, 0.033550, 0.058699, 0.10597, 0.18792, 0.34093, 0.73987", \
-                        "-0.0034406, 0.014547, 0.052289, 0.12383, 0.24890, 0.45839, 0.86080", \
-                        "-0.084900, -0.057941, -0.00098155, 0.10635, 0.29545, 0.61408, 1.1398");
+                    values ("0.015432, 0.018561, 0.026720, 0.048066, 0.10476, 0.25590, 0.65930", \
+                        "0.019569, 0.022712, 0.030908, 0.052314, 0.10904, 0.26021, 0.66352", \
+                        "0.025332, 0.030157, 0.040409, 0.062066, 0.11880, 0.26989, 0.67336", \
+                        "0.029801, 0.037231, 0.053029, 0.083217, 0.14140, 0.29246, 0.69569", \
+                        "0.027633, 0.038887, 0.063007, 0.10934, 0.19078, 0.34478, 0.74760", \
+                        "0.0053099, 0.022090, 0.058367, 0.12851, 0.25282, 0.46230, 0.86811", \
+                        "-0.072766, -0.047358, 0.0073560, 0.11276, 0.30076, 0.61939, 1.1471");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043940, 0.060614, 0.10505, 0.22320, 0.53820, 1.3794, 3.6256", \
-                        "0.043710, 0.060561, 0.10490, 0.22322, 0.53821, 1.3793, 3.6258", \
-                        "0.045003, 0.060592, 0.10493, 0.22323, 0.53807, 1.3793, 3.6258", \
-                        "0.058417, 0.070721, 0.10832, 0.22326, 0.53818, 1.3794, 3.6257", \
-                        "0.081948, 0.099095, 0.13667, 0.23343, 0.53828, 1.3794, 3.6258", \
-                        "0.12051, 0.14474, 0.19757, 0.30117, 0.55997, 1.3793, 3.6258", \
-                        "0.18827, 0.21923, 0.29250, 0.44038, 0.71109, 1.4168, 3.6259");
+                    values ("0.053996, 0.071604, 0.11847, 0.24333, 0.57597, 1.4647, 3.8378", \
+                        "0.053802, 0.071573, 0.11854, 0.24333, 0.57612, 1.4647, 3.8378", \
+                        "0.054135, 0.071076, 0.11842, 0.24336, 0.57597, 1.4647, 3.8378", \
+                        "0.065718, 0.079556, 0.12063, 0.24338, 0.57613, 1.4648, 3.8376", \
+                        "0.091898, 0.10930, 0.14722, 0.25198, 0.57598, 1.4647, 3.8377", \
+                        "0.13378, 0.15724, 0.21001, 0.31650, 0.59470, 1.4648, 3.8378", \
+                        "0.20406, 0.23498, 0.30871, 0.45868, 0.74000, 1.4966, 3.8378");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091350, 0.013012, 0.023382, 0.051074, 0.12503, 0.32251, 0.85004", \
-                        "0.010713, 0.013907, 0.023509, 0.051070, 0.12501, 0.32249, 0.84992", \
-                        "0.016927, 0.020477, 0.028257, 0.052100, 0.12502, 0.32253, 0.85005", \
-                        "0.027869, 0.033022, 0.044035, 0.065454, 0.12781, 0.32254, 0.85001", \
-                        "0.046822, 0.054668, 0.071043, 0.10214, 0.15914, 0.32770, 0.84995", \
-                        "0.081656, 0.092917, 0.11730, 0.16369, 0.24605, 0.39433, 0.85659", \
-                        "0.15030, 0.16633, 0.20146, 0.26898, 0.39168, 0.60141, 0.99132");
+                    values ("0.011054, 0.015007, 0.025617, 0.053886, 0.12946, 0.33115, 0.86981", \
+                        "0.012233, 0.015659, 0.025611, 0.053900, 0.12946, 0.33116, 0.86997", \
+                        "0.018681, 0.022038, 0.030009, 0.054812, 0.12946, 0.33121, 0.86983", \
+                        "0.030371, 0.035165, 0.045880, 0.067689, 0.13205, 0.33121, 0.86998", \
+                        "0.050602, 0.057912, 0.073655, 0.10434, 0.16239, 0.33606, 0.87002", \
+                        "0.087412, 0.097990, 0.12115, 0.16682, 0.24905, 0.40138, 0.87612", \
+                        "0.15793, 0.17352, 0.20693, 0.27337, 0.39543, 0.60735, 1.0096");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isolo_1__ff_n40C_1v95") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0084908, 0.010180, 0.014568, 0.026016, 0.056330, 0.13709, 0.35229", \
-                        "0.0083037, 0.0099770, 0.014376, 0.025882, 0.056271, 0.13707, 0.35229", \
-                        "0.0082173, 0.0098527, 0.014190, 0.025685, 0.056130, 0.13701, 0.35227", \
-                        "0.0082712, 0.0098675, 0.014132, 0.025543, 0.055983, 0.13691, 0.35222", \
-                        "0.0086411, 0.010186, 0.014350, 0.025609, 0.055882, 0.13677, 0.35216", \
-                        "0.0097986, 0.011241, 0.015249, 0.026261, 0.056206, 0.13680, 0.35213", \
-                        "0.012994, 0.014225, 0.017890, 0.028446, 0.057765, 0.13767, 0.35251");
+                    values ("0.0098510, 0.011522, 0.015881, 0.027300, 0.057604, 0.13835, 0.35315", \
+                        "0.0096614, 0.011327, 0.015708, 0.027187, 0.057547, 0.13832, 0.35314", \
+                        "0.0095495, 0.011181, 0.015525, 0.027016, 0.057441, 0.13827, 0.35313", \
+                        "0.0095868, 0.011180, 0.015450, 0.026862, 0.057288, 0.13818, 0.35310", \
+                        "0.0099319, 0.011473, 0.015655, 0.026915, 0.057197, 0.13807, 0.35306", \
+                        "0.011024, 0.012486, 0.016514, 0.027540, 0.057501, 0.13810, 0.35308", \
+                        "0.014068, 0.015345, 0.019065, 0.029661, 0.059009, 0.13894, 0.35352");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("-0.0011743, -0.0026704, -0.0068224, -0.018085, -0.048294, -0.12901, -0.34460", \
-                        "-0.0013131, -0.0027877, -0.0068685, -0.018079, -0.048249, -0.12895, -0.34453", \
-                        "-0.0015400, -0.0030027, -0.0070415, -0.018161, -0.048265, -0.12899, -0.34457", \
-                        "-0.0017127, -0.0032123, -0.0072781, -0.018321, -0.048346, -0.12896, -0.34452", \
-                        "-0.0015566, -0.0031565, -0.0073654, -0.018506, -0.048478, -0.12902, -0.34453", \
-                        "-0.00045802, -0.0022481, -0.0067724, -0.018293, -0.048484, -0.12906, -0.34454", \
-                        "0.0029233, 0.00089955, -0.0041589, -0.016565, -0.047625, -0.12870, -0.34438");
+                    values ("-0.0011918, -0.0027217, -0.0068935, -0.018165, -0.048374, -0.12910, -0.34469", \
+                        "-0.0013120, -0.0028123, -0.0069318, -0.018151, -0.048327, -0.12904, -0.34462", \
+                        "-0.0015188, -0.0030008, -0.0070679, -0.018213, -0.048332, -0.12901, -0.34458", \
+                        "-0.0017092, -0.0032154, -0.0072819, -0.018363, -0.048401, -0.12903, -0.34458", \
+                        "-0.0016064, -0.0031999, -0.0073887, -0.018528, -0.048518, -0.12908, -0.34459", \
+                        "-0.00060888, -0.0023621, -0.0068500, -0.018337, -0.048519, -0.12910, -0.34460", \
+                        "0.0026022, 0.00062415, -0.0043610, -0.016687, -0.047694, -0.12874, -0.34443");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isolo_1__ff_n40C_1v95") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038897, 0.051594, 0.084351, 0.16975, 0.39548, 0.99693, 2.6025", \
-                        "0.042551, 0.055106, 0.087921, 0.17374, 0.39992, 1.0017, 2.6074", \
-                        "0.053711, 0.065819, 0.098219, 0.18396, 0.41057, 1.0128, 2.6187", \
-                        "0.078137, 0.092620, 0.12485, 0.20974, 0.43613, 1.0387, 2.6451", \
-                        "0.11721, 0.13820, 0.18322, 0.27254, 0.49740, 1.0995, 2.7061", \
-                        "0.18401, 0.21337, 0.27792, 0.40512, 0.64335, 1.2423, 2.8477", \
-                        "0.31325, 0.35154, 0.43844, 0.61932, 0.95570, 1.5792, 3.1784");
+                    values ("0.046102, 0.059307, 0.093522, 0.18296, 0.41971, 1.0510, 2.7360", \
+                        "0.049648, 0.062794, 0.097141, 0.18702, 0.42422, 1.0557, 2.7408", \
+                        "0.060476, 0.073301, 0.10735, 0.19726, 0.43492, 1.0668, 2.7521", \
+                        "0.086529, 0.10052, 0.13372, 0.22289, 0.46041, 1.0927, 2.7784", \
+                        "0.12914, 0.14941, 0.19378, 0.28535, 0.52142, 1.1533, 2.8392", \
+                        "0.20050, 0.22907, 0.29292, 0.42077, 0.66666, 1.2956, 2.9804", \
+                        "0.33550, 0.37270, 0.45928, 0.64133, 0.98346, 1.6310, 3.3097");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013696, 0.016819, 0.024893, 0.046031, 0.10215, 0.25183, 0.65146", \
-                        "0.017646, 0.020939, 0.029063, 0.050267, 0.10648, 0.25621, 0.65570", \
-                        "0.022510, 0.027627, 0.038319, 0.060013, 0.11624, 0.26587, 0.66557", \
-                        "0.025589, 0.033552, 0.050046, 0.080858, 0.13891, 0.28841, 0.68799", \
-                        "0.021564, 0.033550, 0.058699, 0.10597, 0.18792, 0.34093, 0.73987", \
-                        "-0.0034406, 0.014547, 0.052289, 0.12383, 0.24890, 0.45839, 0.86080", \
-                        "-0.084900, -0.057941, -0.00098155, 0.10635, 0.29545, 0.61408, 1.1398");
+                    values ("0.015432, 0.018561, 0.026720, 0.048066, 0.10476, 0.25590, 0.65930", \
+                        "0.019569, 0.022712, 0.030908, 0.052314, 0.10904, 0.26021, 0.66352", \
+                        "0.025332, 0.030157, 0.040409, 0.062066, 0.11880, 0.26989, 0.67336", \
+                        "0.029801, 0.037231, 0.053029, 0.083217, 0.14140, 0.29246, 0.69569", \
+                        "0.027633, 0.038887, 0.063007, 0.10934, 0.19078, 0.34478, 0.74760", \
+                        "0.0053099, 0.022090, 0.058367, 0.12851, 0.25282, 0.46230, 0.86811", \
+                        "-0.072766, -0.047358, 0.0073560, 0.11276, 0.30076, 0.61939, 1.1471");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043940, 0.060614, 0.10505, 0.22320, 0.53820, 1.3794, 3.6256", \
-                        "0.043710, 0.060561, 0.10490, 0.22322, 0.53821, 1.3793, 3.6258", \
-                        "0.045003, 0.060592, 0.10493, 0.22323, 0.53807, 1.3793, 3.6258", \
-                        "0.058417, 0.070721, 0.10832, 0.22326, 0.53818, 1.3794, 3.6257", \
-                        "0.081948, 0.099095, 0.13667, 0.23343, 0.53828, 1.3794, 3.6258", \
-                        "0.12051, 0.14474, 0.19757, 0.30117, 0.55997, 1.3793, 3.6258", \
-                        "0.18827, 0.21923, 0.29250, 0.44038, 0.71109, 1.4168, 3.6259");
+                    values ("0.053996, 0.071604, 0.11847, 0.24333, 0.57597, 1.4647, 3.8378", \
+                        "0.053802, 0.071573, 0.11854, 0.24333, 0.57612, 1.4647, 3.8378", \
+                        "0.054135, 0.071076, 0.11842, 0.24336, 0.57597, 1.4647, 3.8378", \
+                        "0.065718, 0.079556, 0.12063, 0.24338, 0.57613, 1.4648, 3.8376", \
+                        "0.091898, 0.10930, 0.14722, 0.25198, 0.57598, 1.4647, 3.8377", \
+                        "0.13378, 0.15724, 0.21001, 0.31650, 0.59470, 1.4648, 3.8378", \
+                        "0.20406, 0.23498, 0.30871, 0.45868, 0.74000, 1.4966, 3.8378");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091350, 0.013012, 0.023382, 0.051074, 0.12503, 0.32251, 0.85004", \
-                        "0.010713, 0.013907, 0.023509, 0.051070, 0.12501, 0.32249, 0.84992", \
-                        "0.016927, 0.020477, 0.028257, 0.052100, 0.12502, 0.32253, 0.85005", \
-                        "0.027869, 0.033022, 0.044035, 0.065454, 0.12781, 0.32254, 0.85001", \
-                        "0.046822, 0.054668, 0.071043, 0.10214, 0.15914, 0.32770, 0.84995", \
-                        "0.081656, 0.092917, 0.11730, 0.16369, 0.24605, 0.39433, 0.85659", \
-                        "0.15030, 0.16633, 0.20146, 0.26898, 0.39168, 0.60141, 0.99132");
+                    values ("0.011054, 0.015007, 0.025617, 0.053886, 0.12946, 0.33115, 0.86981", \
+                        "0.012233, 0.015659, 0.025611, 0.053900, 0.12946, 0.33116, 0.86997", \
+                        "0.018681, 0.022038, 0.030009, 0.054812, 0.12946, 0.33121, 0.86983", \
+                        "0.030371, 0.035165, 0.045880, 0.067689, 0.13205, 0.33121, 0.86998", \
+                        "0.050602, 0.057912, 0.073655, 0.10434, 0.16239, 0.33606, 0.87002", \
+                        "0.087412, 0.097990, 0.12115, 0.16682, 0.24905, 0.40138, 0.87612", \
+                        "0.15793, 0.17352, 0.20693, 0.27337, 0.39543, 0.60735, 1.0096");
                 }
             }
         }

@@ -51,21 +51,21 @@ library ("gatelabs__isolo_1__ss_027C_1v60") {
     }
     cell ("gatelabs__isolo_1") {
         area : 12.512;
-        cell_leakage_power : 0.0070934;
+        cell_leakage_power : 0.0070936;
         leakage_power () {
             value : 0.0085760;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0055902;
+            value : 0.0055903;
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.0081507;
+            value : 0.0081509;
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0060568;
+            value : 0.0060570;
             when : "A&SLEEP";
         }
         pg_pin ("VPWR") {
@@ -92,9 +92,9 @@ library ("gatelabs__isolo_1__ss_027C_1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0018947;
-            rise_capacitance : 0.0018948;
-            fall_capacitance : 0.0018947;
+            capacitance : 0.0018499;
+            rise_capacitance : 0.0018503;
+            fall_capacitance : 0.0018495;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isolo_1__ss_027C_1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0017971;
-            rise_capacitance : 0.0017966;
-            fall_capacitance : 0.0017976;
+            capacitance : 0.0019083;
+            rise_capacitance : 0.0019089;
+            fall_capacitance : 0.0019077;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isolo_1__ss_027C_1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.034639;
+            max_capacitance : 0.032359;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isolo_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16693, 0.19426, 0.26547, 0.45194, 0.94657, 2.2659, 5.7887", \
-                        "0.17244, 0.19982, 0.27110, 0.45769, 0.95231, 2.2716, 5.7943", \
-                        "0.18532, 0.21260, 0.28386, 0.47070, 0.96558, 2.2849, 5.8076", \
-                        "0.21572, 0.24278, 0.31392, 0.50114, 0.99666, 2.3164, 5.8392", \
-                        "0.27535, 0.30231, 0.37328, 0.56059, 1.0567, 2.3769, 5.9000", \
-                        "0.37253, 0.39952, 0.47040, 0.65774, 1.1540, 2.4749, 5.9984", \
-                        "0.52548, 0.55273, 0.62365, 0.81067, 1.3073, 2.6286, 6.1525");
+                    values ("0.17583, 0.20362, 0.27657, 0.46898, 0.98061, 2.3458, 5.9911", \
+                        "0.18147, 0.20922, 0.28227, 0.47473, 0.98637, 2.3515, 5.9967", \
+                        "0.19441, 0.22218, 0.29520, 0.48793, 0.99971, 2.3649, 6.0101", \
+                        "0.22484, 0.25254, 0.32559, 0.51863, 1.0309, 2.3963, 6.0416", \
+                        "0.28299, 0.31056, 0.38352, 0.57663, 1.0893, 2.4552, 6.1006", \
+                        "0.37750, 0.40511, 0.47801, 0.67118, 1.1841, 2.5503, 6.1961", \
+                        "0.52585, 0.55351, 0.62640, 0.81932, 1.3325, 2.6991, 6.3451");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12822, 0.13646, 0.15648, 0.20533, 0.33086, 0.66358, 1.5506", \
-                        "0.13449, 0.14276, 0.16276, 0.21160, 0.33712, 0.66984, 1.5569", \
-                        "0.14986, 0.15815, 0.17818, 0.22701, 0.35253, 0.68525, 1.5723", \
-                        "0.18702, 0.19533, 0.21539, 0.26428, 0.38983, 0.72253, 1.6096", \
-                        "0.27396, 0.28232, 0.30255, 0.35157, 0.47720, 0.80997, 1.6971", \
-                        "0.44621, 0.45541, 0.47700, 0.52762, 0.65375, 0.98640, 1.8734", \
-                        "0.75452, 0.76567, 0.79045, 0.84443, 0.97236, 1.3063, 2.1927");
+                    values ("0.12769, 0.13578, 0.15565, 0.20453, 0.33049, 0.66456, 1.5552", \
+                        "0.13414, 0.14223, 0.16209, 0.21098, 0.33693, 0.67096, 1.5617", \
+                        "0.14976, 0.15786, 0.17772, 0.22661, 0.35256, 0.68661, 1.5773", \
+                        "0.18704, 0.19518, 0.21508, 0.26399, 0.38994, 0.72401, 1.6147", \
+                        "0.27364, 0.28182, 0.30187, 0.35090, 0.47691, 0.81098, 1.7017", \
+                        "0.44337, 0.45234, 0.47367, 0.52418, 0.65077, 0.98475, 1.8754", \
+                        "0.74688, 0.75750, 0.78172, 0.83548, 0.96374, 1.2991, 2.1893");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092234, 0.12643, 0.21786, 0.46141, 1.1114, 2.8469, 7.4813", \
-                        "0.092326, 0.12660, 0.21794, 0.46131, 1.1113, 2.8470, 7.4814", \
-                        "0.092330, 0.12658, 0.21785, 0.46142, 1.1114, 2.8469, 7.4813", \
-                        "0.092353, 0.12648, 0.21798, 0.46142, 1.1114, 2.8470, 7.4814", \
-                        "0.092611, 0.12665, 0.21807, 0.46145, 1.1114, 2.8470, 7.4814", \
-                        "0.093415, 0.12730, 0.21854, 0.46179, 1.1114, 2.8469, 7.4813", \
-                        "0.096443, 0.12954, 0.21928, 0.46251, 1.1120, 2.8470, 7.4815");
+                    values ("0.11038, 0.14597, 0.24047, 0.49284, 1.1662, 2.9644, 7.7659", \
+                        "0.11049, 0.14588, 0.24059, 0.49286, 1.1663, 2.9644, 7.7659", \
+                        "0.11049, 0.14596, 0.24039, 0.49284, 1.1663, 2.9644, 7.7659", \
+                        "0.11049, 0.14593, 0.24060, 0.49278, 1.1663, 2.9644, 7.7660", \
+                        "0.11075, 0.14593, 0.24064, 0.49287, 1.1663, 2.9645, 7.7659", \
+                        "0.11125, 0.14643, 0.24096, 0.49299, 1.1663, 2.9645, 7.7660", \
+                        "0.11355, 0.14797, 0.24171, 0.49359, 1.1667, 2.9644, 7.7660");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035358, 0.043851, 0.066012, 0.12527, 0.28773, 0.72609, 1.8970", \
-                        "0.035333, 0.043918, 0.065984, 0.12526, 0.28773, 0.72609, 1.8970", \
-                        "0.035342, 0.043924, 0.065988, 0.12528, 0.28775, 0.72610, 1.8968", \
-                        "0.035387, 0.043891, 0.066018, 0.12527, 0.28776, 0.72595, 1.8970", \
-                        "0.035798, 0.044159, 0.066214, 0.12536, 0.28779, 0.72607, 1.8968", \
-                        "0.041191, 0.049618, 0.071233, 0.12884, 0.28880, 0.72605, 1.8970", \
-                        "0.054671, 0.063101, 0.083387, 0.13750, 0.29335, 0.72835, 1.8970");
+                    values ("0.039765, 0.048160, 0.070190, 0.12981, 0.29355, 0.73579, 1.9174", \
+                        "0.039705, 0.048149, 0.070209, 0.12976, 0.29359, 0.73589, 1.9175", \
+                        "0.039759, 0.048146, 0.070247, 0.12977, 0.29359, 0.73589, 1.9176", \
+                        "0.039768, 0.048175, 0.070184, 0.12978, 0.29360, 0.73589, 1.9172", \
+                        "0.040113, 0.048523, 0.070374, 0.12987, 0.29358, 0.73589, 1.9175", \
+                        "0.045309, 0.053649, 0.075160, 0.13325, 0.29458, 0.73583, 1.9176", \
+                        "0.057782, 0.066029, 0.086436, 0.14118, 0.29867, 0.73784, 1.9176");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isolo_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0073426, 0.0084671, 0.011395, 0.019068, 0.039437, 0.092190, 0.21552", \
-                        "0.0072789, 0.0083849, 0.011317, 0.019005, 0.039371, 0.092127, 0.21542", \
-                        "0.0071291, 0.0082420, 0.011173, 0.018870, 0.039246, 0.092025, 0.21547", \
-                        "0.0069090, 0.0080180, 0.010941, 0.018660, 0.039065, 0.091895, 0.21551", \
-                        "0.0066965, 0.0077958, 0.010714, 0.018432, 0.038867, 0.091830, 0.21596", \
-                        "0.0065508, 0.0076441, 0.010549, 0.018257, 0.038707, 0.091967, 0.21752", \
-                        "0.0064664, 0.0075565, 0.010452, 0.018143, 0.038595, 0.092382, 0.22133");
+                    values ("0.0074598, 0.0085618, 0.011462, 0.019119, 0.039470, 0.091594, 0.21028", \
+                        "0.0073989, 0.0085010, 0.011404, 0.019064, 0.039415, 0.091548, 0.21027", \
+                        "0.0072793, 0.0083797, 0.011283, 0.018953, 0.039313, 0.091471, 0.21029", \
+                        "0.0070972, 0.0081950, 0.011099, 0.018782, 0.039161, 0.091383, 0.21040", \
+                        "0.0069206, 0.0080109, 0.010913, 0.018601, 0.039001, 0.091386, 0.21098", \
+                        "0.0068028, 0.0078870, 0.010779, 0.018465, 0.038881, 0.091646, 0.21283", \
+                        "0.0067392, 0.0078229, 0.010708, 0.018380, 0.038806, 0.092260, 0.21732");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010079, 0.0090160, 0.0061769, -0.0014250, -0.021766, -0.076073, -0.22115", \
-                        "0.0099871, 0.0089296, 0.0060903, -0.0015211, -0.021860, -0.076192, -0.22131", \
-                        "0.0098592, 0.0088026, 0.0059646, -0.0016444, -0.021986, -0.076364, -0.22144", \
-                        "0.0097065, 0.0086567, 0.0058282, -0.0017742, -0.022111, -0.076433, -0.22158", \
-                        "0.0095329, 0.0084896, 0.0056760, -0.0019021, -0.022221, -0.076542, -0.22166", \
-                        "0.0093806, 0.0083394, 0.0055356, -0.0020177, -0.022313, -0.076620, -0.22172", \
-                        "0.0092713, 0.0082292, 0.0054322, -0.0021087, -0.022378, -0.076668, -0.22176");
+                    values ("0.0096208, 0.0085561, 0.0057085, -0.0019068, -0.022250, -0.076585, -0.22170", \
+                        "0.0095603, 0.0084960, 0.0056476, -0.0019687, -0.022313, -0.076647, -0.22177", \
+                        "0.0094735, 0.0084100, 0.0055618, -0.0020542, -0.022399, -0.076734, -0.22185", \
+                        "0.0093698, 0.0083093, 0.0054685, -0.0021425, -0.022486, -0.076822, -0.22194", \
+                        "0.0092526, 0.0081976, 0.0053683, -0.0022254, -0.022560, -0.076889, -0.22200", \
+                        "0.0091471, 0.0080957, 0.0052763, -0.0023036, -0.022619, -0.076938, -0.22205", \
+                        "0.0090750, 0.0080239, 0.0052072, -0.0023581, -0.022655, -0.076966, -0.22206");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isolo_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16693, 0.19426, 0.26547, 0.45194, 0.94657, 2.2659, 5.7887", \
-                        "0.17244, 0.19982, 0.27110, 0.45769, 0.95231, 2.2716, 5.7943", \
-                        "0.18532, 0.21260, 0.28386, 0.47070, 0.96558, 2.2849, 5.8076", \
-                        "0.21572, 0.24278, 0.31392, 0.50114, 0.99666, 2.3164, 5.8392", \
-                        "0.27535, 0.30231, 0.37328, 0.56059, 1.0567, 2.3769, 5.9000", \
-                        "0.37253, 0.39952, 0.47040, 0.65774, 1.1540, 2.4749, 5.9984", \
-                        "0.52548, 0.55273, 0.62365, 0.81067, 1.3073, 2.6286, 6.1525");
+                    values ("0.17583, 0.20362, 0.27657, 0.46898, 0.98061, 2.3458, 5.9911", \
+                        "0.18147, 0.20922, 0.28227, 0.47473, 0.98637, 2.3515, 5.9967", \
+                        "0.19441, 0.22218, 0.29520, 0.48793, 0.99971, 2.3649, 6.0101", \
+                        "0.22484, 0.25254, 0.32559, 0.51863, 1.0309, 2.3963, 6.0416", \
+                        "0.28299, 0.31056, 0.38352, 0.57663, 1.0893, 2.4552, 6.1006", \
+                        "0.37750, 0.40511, 0.47801, 0.67118, 1.1841, 2.5503, 6.1961", \
+                        "0.52585, 0.55351, 0.62640, 0.81932, 1.3325, 2.6991, 6.3451");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12822, 0.13646, 0.15648, 0.20533, 0.33086, 0.66358, 1.5506", \
-                        "0.13449, 0.14276, 0.16276, 0.21160, 0.33712, 0.66984, 1.5569", \
-                        "0.14986, 0.15815, 0.17818, 0.22701, 0.35253, 0.68525, 1.5723", \
-                        "0.18702, 0.19533, 0.21539, 0.26428, 0.38983, 0.72253, 1.6096", \
-                        "0.27396, 0.28232, 0.30255, 0.35157, 0.47720, 0.80997, 1.6971", \
-                        "0.44621, 0.45541, 0.47700, 0.52762, 0.65375, 0.98640, 1.8734", \
-                        "0.75452, 0.76567, 0.79045, 0.84443, 0.97236, 1.3063, 2.1927");
+                    values ("0.12769, 0.13578, 0.15565, 0.20453, 0.33049, 0.66456, 1.5552", \
+                        "0.13414, 0.14223, 0.16209, 0.21098, 0.33693, 0.67096, 1.5617", \
+                        "0.14976, 0.15786, 0.17772, 0.22661, 0.35256, 0.68661, 1.5773", \
+                        "0.18704, 0.19518, 0.21508, 0.26399, 0.38994, 0.72401, 1.6147", \
+                        "0.27364, 0.28182, 0.30187, 0.35090, 0.47691, 0.81098, 1.7017", \
+                        "0.44337, 0.45234, 0.47367, 0.52418, 0.65077, 0.98475, 1.8754", \
+                        "0.74688, 0.75750, 0.78172, 0.83548, 0.96374, 1.2991, 2.1893");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092234, 0.12643, 0.21786, 0.46141, 1.1114, 2.8469, 7.4813", \
-                        "0.092326, 0.12660, 0.21794, 0.46131, 1.1113, 2.8470, 7.4814", \
-                        "0.092330, 0.12658, 0.21785, 0.46142, 1.1114, 2.8469, 7.4813", \
-                        "0.092353, 0.12648, 0.21798, 0.46142, 1.1114, 2.8470, 7.4814", \
-                        "0.092611, 0.12665, 0.21807, 0.46145, 1.1114, 2.8470, 7.4814", \
-                        "0.093415, 0.12730, 0.21854, 0.46179, 1.1114, 2.8469, 7.4813", \
-                        "0.096443, 0.12954, 0.21928, 0.46251, 1.1120, 2.8470, 7.4815");
+                    values ("0.11038, 0.14597, 0.24047, 0.49284, 1.1662, 2.9644, 7.7659", \
+                        "0.11049, 0.14588, 0.24059, 0.49286, 1.1663, 2.9644, 7.7659", \
+                        "0.11049, 0.14596, 0.24039, 0.49284, 1.1663, 2.9644, 7.7659", \
+                        "0.11049, 0.14593, 0.24060, 0.49278, 1.1663, 2.9644, 7.7660", \
+                        "0.11075, 0.14593, 0.24064, 0.49287, 1.1663, 2.9645, 7.7659", \
+                        "0.11125, 0.14643, 0.24096, 0.49299, 1.1663, 2.9645, 7.7660", \
+                        "0.11355, 0.14797, 0.24171, 0.49359, 1.1667, 2.9644, 7.7660");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035358, 0.043851, 0.066012, 0.12527, 0.28773, 0.72609, 1.8970", \
-                        "0.035333, 0.043918, 0.065984, 0.12526, 0.28773, 0.72609, 1.8970", \
-                        "0.035342, 0.043924, 0.065988, 0.12528, 0.28775, 0.72610, 1.8968", \
-                        "0.035387, 0.043891, 0.066018, 0.12527, 0.28776, 0.72595, 1.8970", \
-                        "0.035798, 0.044159, 0.066214, 0.12536, 0.28779, 0.72607, 1.8968", \
-                        "0.041191, 0.049618, 0.071233, 0.12884, 0.28880, 0.72605, 1.8970", \
-                        "0.054671, 0.063101, 0.083387, 0.13750, 0.29335, 0.72835, 1.8970");
+                    values ("0.039765, 0.048160, 0.070190, 0.12981, 0.29355, 0.73579, 1.9174", \
+                        "0.039705, 0.048149, 0.070209, 0.12976, 0.29359, 0.73589, 1.9175", \
+                        "0.039759, 0.048146, 0.070247, 0.12977, 0.29359, 0.73589, 1.9176", \
+                        "0.039768, 0.048175, 0.070184, 0.12978, 0.29360, 0.73589, 1.9172", \
+                        "0.040113, 0.048523, 0.070374, 0.12987, 0.29358, 0.73589, 1.9175", \
+                        "0.045309, 0.053649, 0.075160, 0.13325, 0.29458, 0.73583, 1.9176", \
+                        "0.057782, 0.066029, 0.086436, 0.14118, 0.29867, 0.73784, 1.9176");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isolo_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.090374, 0.11720, 0.18753, 0.37329, 0.86771, 2.1871, 5.7099", \
-                        "0.094386, 0.12157, 0.19245, 0.37881, 0.87359, 2.1931, 5.7160", \
-                        "0.10699, 0.13415, 0.20540, 0.39250, 0.88794, 2.2078, 5.7308", \
-                        "0.14019, 0.16708, 0.23806, 0.42552, 0.92181, 2.2424, 5.7657", \
-                        "0.21975, 0.24707, 0.31732, 0.50424, 1.0009, 2.3223, 5.8463", \
-                        "0.36782, 0.41150, 0.50169, 0.68980, 1.1856, 2.5074, 6.0321", \
-                        "0.62643, 0.69916, 0.84616, 1.1114, 1.6159, 2.9363, 6.4613");
+                    values ("0.10459, 0.13219, 0.20483, 0.39702, 0.90861, 2.2738, 5.9191", \
+                        "0.10879, 0.13667, 0.20982, 0.40251, 0.91443, 2.2798, 5.9252", \
+                        "0.12121, 0.14920, 0.22272, 0.41614, 0.92869, 2.2944, 5.9399", \
+                        "0.15398, 0.18180, 0.25521, 0.44904, 0.96243, 2.3288, 5.9746", \
+                        "0.23417, 0.26119, 0.33403, 0.52742, 1.0413, 2.4085, 6.0549", \
+                        "0.39011, 0.43139, 0.51916, 0.71217, 1.2252, 2.5929, 6.2401", \
+                        "0.66230, 0.73053, 0.87250, 1.1356, 1.6539, 3.0202, 6.6677");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028170, 0.034917, 0.052584, 0.099336, 0.22371, 0.55572, 1.4422", \
-                        "0.033957, 0.040807, 0.058612, 0.10547, 0.22991, 0.56195, 1.4485", \
-                        "0.047400, 0.054351, 0.072330, 0.11933, 0.24390, 0.57594, 1.4625", \
-                        "0.073390, 0.083426, 0.10407, 0.15120, 0.27582, 0.60796, 1.4946", \
-                        "0.11405, 0.13053, 0.16417, 0.22475, 0.34965, 0.68170, 1.5681", \
-                        "0.17683, 0.20409, 0.25934, 0.35786, 0.52041, 0.85229, 1.7382", \
-                        "0.26546, 0.31304, 0.40684, 0.56973, 0.83263, 1.2484, 2.1318");
+                    values ("0.031430, 0.038184, 0.055936, 0.10291, 0.22782, 0.56120, 1.4514", \
+                        "0.037261, 0.044147, 0.062026, 0.10906, 0.23400, 0.56742, 1.4576", \
+                        "0.050741, 0.057709, 0.075722, 0.12294, 0.24800, 0.58145, 1.4716", \
+                        "0.078313, 0.087690, 0.10747, 0.15478, 0.27999, 0.61345, 1.5037", \
+                        "0.12197, 0.13738, 0.16930, 0.22848, 0.35375, 0.68713, 1.5773", \
+                        "0.18955, 0.21498, 0.26742, 0.36341, 0.52468, 0.85759, 1.7472", \
+                        "0.28740, 0.33107, 0.42008, 0.57869, 0.83873, 1.2534, 2.1406");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092032, 0.12636, 0.21776, 0.46137, 1.1114, 2.8469, 7.4814", \
-                        "0.092104, 0.12635, 0.21791, 0.46132, 1.1114, 2.8469, 7.4814", \
-                        "0.091950, 0.12634, 0.21785, 0.46131, 1.1114, 2.8470, 7.4815", \
-                        "0.091380, 0.12604, 0.21796, 0.46143, 1.1113, 2.8469, 7.4813", \
-                        "0.10786, 0.13563, 0.21899, 0.46143, 1.1113, 2.8469, 7.4815", \
-                        "0.16814, 0.19583, 0.26015, 0.46805, 1.1114, 2.8470, 7.4815", \
-                        "0.28609, 0.32424, 0.40689, 0.57834, 1.1266, 2.8470, 7.4814");
+                    values ("0.11024, 0.14585, 0.24043, 0.49285, 1.1662, 2.9644, 7.7659", \
+                        "0.11028, 0.14572, 0.24055, 0.49286, 1.1662, 2.9644, 7.7660", \
+                        "0.11020, 0.14582, 0.24041, 0.49285, 1.1663, 2.9644, 7.7659", \
+                        "0.10959, 0.14565, 0.24046, 0.49288, 1.1663, 2.9644, 7.7659", \
+                        "0.12220, 0.15220, 0.24072, 0.49281, 1.1663, 2.9645, 7.7660", \
+                        "0.18289, 0.21040, 0.27773, 0.49782, 1.1663, 2.9644, 7.7660", \
+                        "0.30574, 0.34273, 0.42459, 0.60146, 1.1782, 2.9645, 7.7660");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021730, 0.030357, 0.053362, 0.11480, 0.27894, 0.71718, 1.8878", \
-                        "0.021759, 0.030311, 0.053354, 0.11478, 0.27894, 0.71733, 1.8878", \
-                        "0.023278, 0.031046, 0.053356, 0.11480, 0.27889, 0.71723, 1.8876", \
-                        "0.035518, 0.041786, 0.059280, 0.11525, 0.27893, 0.71730, 1.8876", \
-                        "0.061218, 0.070586, 0.090142, 0.13352, 0.28025, 0.71722, 1.8879", \
-                        "0.10990, 0.12384, 0.15318, 0.20878, 0.32357, 0.71818, 1.8878", \
-                        "0.20505, 0.22613, 0.27036, 0.35296, 0.50051, 0.80815, 1.8877");
+                    values ("0.025799, 0.034529, 0.057708, 0.11974, 0.28530, 0.72773, 1.9089", \
+                        "0.025774, 0.034504, 0.057678, 0.11974, 0.28532, 0.72782, 1.9087", \
+                        "0.026696, 0.034813, 0.057682, 0.11972, 0.28532, 0.72783, 1.9090", \
+                        "0.038589, 0.044717, 0.062839, 0.11991, 0.28537, 0.72780, 1.9091", \
+                        "0.065677, 0.074441, 0.093458, 0.13756, 0.28615, 0.72773, 1.9088", \
+                        "0.11680, 0.12966, 0.15771, 0.21273, 0.32873, 0.72855, 1.9090", \
+                        "0.21530, 0.23503, 0.27705, 0.35816, 0.50512, 0.81732, 1.9093");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isolo_1__ss_027C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0059134, 0.0070063, 0.0098974, 0.017551, 0.037915, 0.090782, 0.21465", \
-                        "0.0058179, 0.0069302, 0.0098469, 0.017523, 0.037901, 0.090786, 0.21469", \
-                        "0.0057030, 0.0068349, 0.0097533, 0.017470, 0.037889, 0.090814, 0.21481", \
-                        "0.0056331, 0.0067342, 0.0096542, 0.017381, 0.037826, 0.090804, 0.21495", \
-                        "0.0055734, 0.0066648, 0.0095673, 0.017278, 0.037738, 0.090831, 0.21536", \
-                        "0.0055413, 0.0066239, 0.0095063, 0.017188, 0.037635, 0.090908, 0.21629", \
-                        "0.0055384, 0.0066131, 0.0094838, 0.017135, 0.037552, 0.091100, 0.21829");
+                    values ("0.0068033, 0.0078979, 0.010783, 0.018430, 0.038783, 0.091054, 0.21029", \
+                        "0.0067224, 0.0078293, 0.010736, 0.018405, 0.038772, 0.091058, 0.21034", \
+                        "0.0066233, 0.0077331, 0.010657, 0.018355, 0.038748, 0.091070, 0.21043", \
+                        "0.0065359, 0.0076361, 0.010554, 0.018272, 0.038701, 0.091094, 0.21065", \
+                        "0.0064702, 0.0075616, 0.010464, 0.018169, 0.038620, 0.091148, 0.21113", \
+                        "0.0064355, 0.0075169, 0.010400, 0.018081, 0.038521, 0.091284, 0.21220", \
+                        "0.0064288, 0.0075019, 0.010372, 0.018027, 0.038440, 0.091585, 0.21455");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("-0.00051746, -0.0015604, -0.0043922, -0.012004, -0.032357, -0.086709, -0.23184", \
-                        "-0.00056855, -0.0015811, -0.0043942, -0.011966, -0.032316, -0.086661, -0.23176", \
-                        "-0.00066455, -0.0016573, -0.0044253, -0.011980, -0.032288, -0.086702, -0.23169", \
-                        "-0.00082431, -0.0018043, -0.0045287, -0.012033, -0.032315, -0.086630, -0.23175", \
-                        "-0.00099855, -0.0019938, -0.0047112, -0.012154, -0.032367, -0.086650, -0.23176", \
-                        "-0.0011091, -0.0021379, -0.0048941, -0.012339, -0.032490, -0.086707, -0.23179", \
-                        "-0.0011473, -0.0021983, -0.0050068, -0.012518, -0.032672, -0.086819, -0.23184");
+                    values ("-0.00054566, -0.0015985, -0.0044350, -0.012045, -0.032395, -0.086747, -0.23189", \
+                        "-0.00057452, -0.0016113, -0.0044274, -0.012021, -0.032361, -0.086709, -0.23185", \
+                        "-0.00066098, -0.0016737, -0.0044557, -0.012019, -0.032340, -0.086680, -0.23182", \
+                        "-0.00081524, -0.0018124, -0.0045507, -0.012063, -0.032350, -0.086671, -0.23180", \
+                        "-0.00099699, -0.0019985, -0.0047231, -0.012178, -0.032403, -0.086688, -0.23180", \
+                        "-0.0011234, -0.0021518, -0.0049112, -0.012359, -0.032518, -0.086742, -0.23182", \
+                        "-0.0011733, -0.0022245, -0.0050313, -0.012541, -0.032697, -0.086850, -0.23187");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isolo_1__ss_027C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.090374, 0.11720, 0.18753, 0.37329, 0.86771, 2.1871, 5.7099", \
-                        "0.094386, 0.12157, 0.19245, 0.37881, 0.87359, 2.1931, 5.7160", \
-                        "0.10699, 0.13415, 0.20540, 0.39250, 0.88794, 2.2078, 5.7308", \
-                        "0.14019, 0.16708, 0.23806, 0.42552, 0.92181, 2.2424, 5.7657", \
-                        "0.21975, 0.24707, 0.31732, 0.50424, 1.0009, 2.3223, 5.8463", \
-                        "0.36782, 0.41150, 0.50169, 0.68980, 1.1856, 2.5074, 6.0321", \
-                        "0.62643, 0.69916, 0.84616, 1.1114, 1.6159, 2.9363, 6.4613");
+                    values ("0.10459, 0.13219, 0.20483, 0.39702, 0.90861, 2.2738, 5.9191", \
+                        "0.10879, 0.13667, 0.20982, 0.40251, 0.91443, 2.2798, 5.9252", \
+                        "0.12121, 0.14920, 0.22272, 0.41614, 0.92869, 2.2944, 5.9399", \
+                        "0.15398, 0.18180, 0.25521, 0.44904, 0.96243, 2.3288, 5.9746", \
+                        "0.23417, 0.26119, 0.33403, 0.52742, 1.0413, 2.4085, 6.0549", \
+                        "0.39011, 0.43139, 0.51916, 0.71217, 1.2252, 2.5929, 6.2401", \
+                        "0.66230, 0.73053, 0.87250, 1.1356, 1.6539, 3.0202, 6.6677");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028170, 0.034917, 0.052584, 0.099336, 0.22371, 0.55572, 1.4422", \
-                        "0.033957, 0.040807, 0.058612, 0.10547, 0.22991, 0.56195, 1.4485", \
-                        "0.047400, 0.054351, 0.072330, 0.11933, 0.24390, 0.57594, 1.4625", \
-                        "0.073390, 0.083426, 0.10407, 0.15120, 0.27582, 0.60796, 1.4946", \
-                        "0.11405, 0.13053, 0.16417, 0.22475, 0.34965, 0.68170, 1.5681", \
-                        "0.17683, 0.20409, 0.25934, 0.35786, 0.52041, 0.85229, 1.7382", \
-                        "0.26546, 0.31304, 0.40684, 0.56973, 0.83263, 1.2484, 2.1318");
+                    values ("0.031430, 0.038184, 0.055936, 0.10291, 0.22782, 0.56120, 1.4514", \
+                        "0.037261, 0.044147, 0.062026, 0.10906, 0.23400, 0.56742, 1.4576", \
+                        "0.050741, 0.057709, 0.075722, 0.12294, 0.24800, 0.58145, 1.4716", \
+                        "0.078313, 0.087690, 0.10747, 0.15478, 0.27999, 0.61345, 1.5037", \
+                        "0.12197, 0.13738, 0.16930, 0.22848, 0.35375, 0.68713, 1.5773", \
+                        "0.18955, 0.21498, 0.26742, 0.36341, 0.52468, 0.85759, 1.7472", \
+                        "0.28740, 0.33107, 0.42008, 0.57869, 0.83873, 1.2534, 2.1406");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092032, 0.12636, 0.21776, 0.46137, 1.1114, 2.8469, 7.4814", \
-                        "0.092104, 0.12635, 0.21791, 0.46132, 1.1114, 2.8469, 7.4814", \
-                        "0.091950, 0.12634, 0.21785, 0.46131, 1.1114, 2.8470, 7.4815", \
-                        "0.091380, 0.12604, 0.21796, 0.46143, 1.1113, 2.8469, 7.4813", \
-                        "0.10786, 0.13563, 0.21899, 0.46143, 1.1113, 2.8469, 7.4815", \
-                        "0.16814, 0.19583, 0.26015, 0.46805, 1.1114, 2.8470, 7.4815", \
-                        "0.28609, 0.32424, 0.40689, 0.57834, 1.1266, 2.8470, 7.4814");
+                    values ("0.11024, 0.14585, 0.24043, 0.49285, 1.1662, 2.9644, 7.7659", \
+                        "0.11028, 0.14572, 0.24055, 0.49286, 1.1662, 2.9644, 7.7660", \
+                        "0.11020, 0.14582, 0.24041, 0.49285, 1.1663, 2.9644, 7.7659", \
+                        "0.10959, 0.14565, 0.24046, 0.49288, 1.1663, 2.9644, 7.7659", \
+                        "0.12220, 0.15220, 0.24072, 0.49281, 1.1663, 2.9645, 7.7660", \
+                        "0.18289, 0.21040, 0.27773, 0.49782, 1.1663, 2.9644, 7.7660", \
+                        "0.30574, 0.34273, 0.42459, 0.60146, 1.1782, 2.9645, 7.7660");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021730, 0.030357, 0.053362, 0.11480, 0.27894, 0.71718, 1.8878", \
-                        "0.021759, 0.030311, 0.053354, 0.11478, 0.27894, 0.71733, 1.8878", \
-                        "0.023278, 0.031046, 0.053356, 0.11480, 0.27889, 0.71723, 1.8876", \
-                        "0.035518, 0.041786, 0.059280, 0.11525, 0.27893, 0.71730, 1.8876", \
-                        "0.061218, 0.070586, 0.090142, 0.13352, 0.28025, 0.71722, 1.8879", \
-                        "0.10990, 0.12384, 0.15318, 0.20878, 0.32357, 0.71818, 1.8878", \
-                        "0.20505, 0.22613, 0.27036, 0.35296, 0.50051, 0.80815, 1.8877");
+                    values ("0.025799, 0.034529, 0.057708, 0.11974, 0.28530, 0.72773, 1.9089", \
+                        "0.025774, 0.034504, 0.057678, 0.11974, 0.28532, 0.72782, 1.9087", \
+                        "0.026696, 0.034813, 0.057682, 0.11972, 0.28532, 0.72783, 1.9090", \
+                        "0.038589, 0.044717, 0.062839, 0.11991, 0.28537, 0.72780, 1.9091", \
+                        "0.065677, 0.074441, 0.093458, 0.13756, 0.28615, 0.72773, 1.9088", \
+                        "0.11680, 0.12966, 0.15771, 0.21273, 0.32873, 0.72855, 1.9090", \
+                        "0.21530, 0.23503, 0.27705, 0.35816, 0.50512, 0.81732, 1.9093");
                 }
             }
         }

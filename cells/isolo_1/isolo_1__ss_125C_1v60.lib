@@ -92,9 +92,9 @@ library ("gatelabs__isolo_1__ss_125C_1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0019698;
-            rise_capacitance : 0.0019699;
-            fall_capacitance : 0.0019697;
+            capacitance : 0.0019240;
+            rise_capacitance : 0.0019238;
+            fall_capacitance : 0.0019241;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isolo_1__ss_125C_1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0018703;
-            rise_capacitance : 0.0018702;
-            fall_capacitance : 0.0018705;
+            capacitance : 0.0019826;
+            rise_capacitance : 0.0019826;
+            fall_capacitance : 0.0019827;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isolo_1__ss_125C_1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.040910;
+            max_capacitance : 0.038094;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isolo_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15429, 0.17625, 0.23345, 0.38293, 0.77906, 1.8355, 4.6560", \
-                        "0.15919, 0.18120, 0.23844, 0.38795, 0.78409, 1.8405, 4.6610", \
-                        "0.17100, 0.19293, 0.25013, 0.39981, 0.79610, 1.8525, 4.6731", \
-                        "0.19899, 0.22086, 0.27804, 0.42799, 0.82477, 1.8815, 4.7021", \
-                        "0.25191, 0.27378, 0.33082, 0.48097, 0.87821, 1.9353, 4.7562", \
-                        "0.33127, 0.35329, 0.41047, 0.56083, 0.95839, 2.0159, 4.8371", \
-                        "0.44219, 0.46529, 0.52337, 0.67361, 1.0715, 2.1294, 4.9510");
+                    values ("0.16094, 0.18329, 0.24187, 0.39616, 0.80616, 1.9000, 4.8205", \
+                        "0.16589, 0.18833, 0.24690, 0.40124, 0.81126, 1.9051, 4.8256", \
+                        "0.17785, 0.20021, 0.25881, 0.41330, 0.82341, 1.9173, 4.8378", \
+                        "0.20603, 0.22831, 0.28694, 0.44165, 0.85211, 1.9461, 4.8667", \
+                        "0.25735, 0.27969, 0.33828, 0.49313, 0.90397, 1.9983, 4.9190", \
+                        "0.33422, 0.35660, 0.41534, 0.57039, 0.98144, 2.0761, 4.9970", \
+                        "0.44137, 0.46442, 0.52374, 0.67874, 1.0900, 2.1850, 5.1062");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12157, 0.13050, 0.15247, 0.20685, 0.34752, 0.72048, 1.7147", \
-                        "0.12706, 0.13600, 0.15796, 0.21231, 0.35298, 0.72594, 1.7201", \
-                        "0.14042, 0.14934, 0.17131, 0.22570, 0.36637, 0.73932, 1.7335", \
-                        "0.17258, 0.18159, 0.20363, 0.25813, 0.39889, 0.77187, 1.7661", \
-                        "0.24224, 0.25150, 0.27396, 0.32872, 0.46961, 0.84263, 1.8369", \
-                        "0.35546, 0.36568, 0.38993, 0.44682, 0.58923, 0.96209, 1.9562", \
-                        "0.52630, 0.53849, 0.56618, 0.62685, 0.77049, 1.1452, 2.1394");
+                    values ("0.12189, 0.13070, 0.15251, 0.20693, 0.34805, 0.72233, 1.7203", \
+                        "0.12752, 0.13629, 0.15809, 0.21252, 0.35364, 0.72792, 1.7258", \
+                        "0.14099, 0.14978, 0.17161, 0.22607, 0.36720, 0.74147, 1.7393", \
+                        "0.17331, 0.18211, 0.20400, 0.25850, 0.39968, 0.77402, 1.7719", \
+                        "0.24203, 0.25106, 0.27332, 0.32809, 0.46936, 0.84370, 1.8417", \
+                        "0.35268, 0.36260, 0.38650, 0.44322, 0.58599, 0.96025, 1.9581", \
+                        "0.51940, 0.53105, 0.55806, 0.61828, 0.76220, 1.1382, 2.1362");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081573, 0.10985, 0.18554, 0.38751, 0.92696, 2.3673, 6.2134", \
-                        "0.081549, 0.10985, 0.18543, 0.38744, 0.92696, 2.3673, 6.2134", \
-                        "0.081573, 0.10975, 0.18535, 0.38755, 0.92688, 2.3672, 6.2133", \
-                        "0.081604, 0.10986, 0.18542, 0.38747, 0.92689, 2.3672, 6.2134", \
-                        "0.082340, 0.11040, 0.18579, 0.38748, 0.92699, 2.3673, 6.2133", \
-                        "0.084465, 0.11203, 0.18677, 0.38822, 0.92713, 2.3673, 6.2133", \
-                        "0.091679, 0.11772, 0.18971, 0.38918, 0.92773, 2.3675, 6.2133");
+                    values ("0.097098, 0.12633, 0.20506, 0.41489, 0.97525, 2.4715, 6.4668", \
+                        "0.097086, 0.12650, 0.20510, 0.41499, 0.97530, 2.4715, 6.4668", \
+                        "0.097092, 0.12650, 0.20514, 0.41491, 0.97531, 2.4715, 6.4668", \
+                        "0.097093, 0.12650, 0.20502, 0.41497, 0.97527, 2.4715, 6.4668", \
+                        "0.097681, 0.12687, 0.20520, 0.41487, 0.97535, 2.4715, 6.4667", \
+                        "0.099338, 0.12814, 0.20605, 0.41541, 0.97534, 2.4715, 6.4667", \
+                        "0.10508, 0.13265, 0.20831, 0.41622, 0.97602, 2.4717, 6.4669");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.040992, 0.050651, 0.075938, 0.14414, 0.32992, 0.82884, 2.1604", \
-                        "0.041054, 0.050588, 0.075945, 0.14417, 0.32994, 0.82877, 2.1606", \
-                        "0.041042, 0.050620, 0.075926, 0.14414, 0.32993, 0.82874, 2.1606", \
-                        "0.041045, 0.050677, 0.076038, 0.14419, 0.32994, 0.82885, 2.1603", \
-                        "0.043306, 0.052674, 0.077312, 0.14462, 0.32989, 0.82893, 2.1607", \
-                        "0.050532, 0.059920, 0.084213, 0.14994, 0.33234, 0.82902, 2.1607", \
-                        "0.066508, 0.075640, 0.098792, 0.15998, 0.33703, 0.83250, 2.1613");
+                    values ("0.046089, 0.055644, 0.080941, 0.14958, 0.33688, 0.84052, 2.1853", \
+                        "0.046108, 0.055670, 0.080985, 0.14959, 0.33692, 0.84058, 2.1853", \
+                        "0.046175, 0.055666, 0.080991, 0.14958, 0.33692, 0.84058, 2.1852", \
+                        "0.046171, 0.055710, 0.080948, 0.14957, 0.33689, 0.84041, 2.1853", \
+                        "0.048347, 0.057662, 0.082386, 0.15008, 0.33700, 0.84062, 2.1852", \
+                        "0.055094, 0.064362, 0.088720, 0.15502, 0.33915, 0.84083, 2.1854", \
+                        "0.069915, 0.078825, 0.10176, 0.16393, 0.34319, 0.84373, 2.1861");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isolo_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0077317, 0.0088617, 0.011801, 0.019477, 0.039853, 0.093506, 0.22824", \
-                        "0.0076240, 0.0087509, 0.011690, 0.019375, 0.039751, 0.093404, 0.22812", \
-                        "0.0074404, 0.0085657, 0.011513, 0.019198, 0.039592, 0.093249, 0.22811", \
-                        "0.0071985, 0.0083103, 0.011243, 0.018973, 0.039377, 0.093074, 0.22804", \
-                        "0.0070238, 0.0081295, 0.011048, 0.018773, 0.039213, 0.092990, 0.22825", \
-                        "0.0070279, 0.0081252, 0.011036, 0.018749, 0.039208, 0.093143, 0.22919", \
-                        "0.0073910, 0.0084835, 0.011387, 0.019083, 0.039546, 0.093730, 0.23159");
+                    values ("0.0078769, 0.0089806, 0.011883, 0.019545, 0.039910, 0.093239, 0.22532", \
+                        "0.0077873, 0.0088915, 0.011796, 0.019460, 0.039825, 0.093159, 0.22527", \
+                        "0.0076350, 0.0087369, 0.011643, 0.019314, 0.039685, 0.093034, 0.22519", \
+                        "0.0074317, 0.0085303, 0.011437, 0.019121, 0.039514, 0.092900, 0.22518", \
+                        "0.0072890, 0.0083829, 0.011286, 0.018980, 0.039392, 0.092871, 0.22549", \
+                        "0.0073228, 0.0084101, 0.011303, 0.018993, 0.039420, 0.093098, 0.22665", \
+                        "0.0077020, 0.0087868, 0.011675, 0.019352, 0.039786, 0.093802, 0.22950");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010666, 0.0096073, 0.0067728, -0.00081838, -0.021153, -0.075454, -0.22066", \
-                        "0.010565, 0.0095261, 0.0066791, -0.00092196, -0.021279, -0.075557, -0.22075", \
-                        "0.010417, 0.0093661, 0.0065371, -0.0010617, -0.021397, -0.075701, -0.22089", \
-                        "0.010226, 0.0091809, 0.0063683, -0.0012151, -0.021540, -0.075848, -0.22097", \
-                        "0.010055, 0.0090186, 0.0062196, -0.0013371, -0.021635, -0.075942, -0.22104", \
-                        "0.010028, 0.0089906, 0.0061990, -0.0013346, -0.021606, -0.075897, -0.22099", \
-                        "0.010339, 0.0092993, 0.0064996, -0.0010285, -0.021278, -0.075549, -0.22063");
+                    values ("0.010198, 0.0091357, 0.0062913, -0.0013200, -0.021660, -0.075995, -0.22111", \
+                        "0.010129, 0.0090667, 0.0062221, -0.0013897, -0.021730, -0.076066, -0.22118", \
+                        "0.010026, 0.0089651, 0.0061225, -0.0014882, -0.021829, -0.076165, -0.22128", \
+                        "0.0098990, 0.0088430, 0.0060090, -0.0015927, -0.021927, -0.076260, -0.22137", \
+                        "0.0097917, 0.0087415, 0.0059200, -0.0016635, -0.021981, -0.076300, -0.22141", \
+                        "0.0098120, 0.0087662, 0.0059504, -0.0016163, -0.021917, -0.076225, -0.22133", \
+                        "0.010160, 0.0091092, 0.0062912, -0.0012703, -0.021558, -0.075857, -0.22095");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isolo_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15429, 0.17625, 0.23345, 0.38293, 0.77906, 1.8355, 4.6560", \
-                        "0.15919, 0.18120, 0.23844, 0.38795, 0.78409, 1.8405, 4.6610", \
-                        "0.17100, 0.19293, 0.25013, 0.39981, 0.79610, 1.8525, 4.6731", \
-                        "0.19899, 0.22086, 0.27804, 0.42799, 0.82477, 1.8815, 4.7021", \
-                        "0.25191, 0.27378, 0.33082, 0.48097, 0.87821, 1.9353, 4.7562", \
-                        "0.33127, 0.35329, 0.41047, 0.56083, 0.95839, 2.0159, 4.8371", \
-                        "0.44219, 0.46529, 0.52337, 0.67361, 1.0715, 2.1294, 4.9510");
+                    values ("0.16094, 0.18329, 0.24187, 0.39616, 0.80616, 1.9000, 4.8205", \
+                        "0.16589, 0.18833, 0.24690, 0.40124, 0.81126, 1.9051, 4.8256", \
+                        "0.17785, 0.20021, 0.25881, 0.41330, 0.82341, 1.9173, 4.8378", \
+                        "0.20603, 0.22831, 0.28694, 0.44165, 0.85211, 1.9461, 4.8667", \
+                        "0.25735, 0.27969, 0.33828, 0.49313, 0.90397, 1.9983, 4.9190", \
+                        "0.33422, 0.35660, 0.41534, 0.57039, 0.98144, 2.0761, 4.9970", \
+                        "0.44137, 0.46442, 0.52374, 0.67874, 1.0900, 2.1850, 5.1062");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12157, 0.13050, 0.15247, 0.20685, 0.34752, 0.72048, 1.7147", \
-                        "0.12706, 0.13600, 0.15796, 0.21231, 0.35298, 0.72594, 1.7201", \
-                        "0.14042, 0.14934, 0.17131, 0.22570, 0.36637, 0.73932, 1.7335", \
-                        "0.17258, 0.18159, 0.20363, 0.25813, 0.39889, 0.77187, 1.7661", \
-                        "0.24224, 0.25150, 0.27396, 0.32872, 0.46961, 0.84263, 1.8369", \
-                        "0.35546, 0.36568, 0.38993, 0.44682, 0.58923, 0.96209, 1.9562", \
-                        "0.52630, 0.53849, 0.56618, 0.62685, 0.77049, 1.1452, 2.1394");
+                    values ("0.12189, 0.13070, 0.15251, 0.20693, 0.34805, 0.72233, 1.7203", \
+                        "0.12752, 0.13629, 0.15809, 0.21252, 0.35364, 0.72792, 1.7258", \
+                        "0.14099, 0.14978, 0.17161, 0.22607, 0.36720, 0.74147, 1.7393", \
+                        "0.17331, 0.18211, 0.20400, 0.25850, 0.39968, 0.77402, 1.7719", \
+                        "0.24203, 0.25106, 0.27332, 0.32809, 0.46936, 0.84370, 1.8417", \
+                        "0.35268, 0.36260, 0.38650, 0.44322, 0.58599, 0.96025, 1.9581", \
+                        "0.51940, 0.53105, 0.55806, 0.61828, 0.76220, 1.1382, 2.1362");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081573, 0.10985, 0.18554, 0.38751, 0.92696, 2.3673, 6.2134", \
-                        "0.081549, 0.10985, 0.18543, 0.38744, 0.92696, 2.3673, 6.2134", \
-                        "0.081573, 0.10975, 0.18535, 0.38755, 0.92688, 2.3672, 6.2133", \
-                        "0.081604, 0.10986, 0.18542, 0.38747, 0.92689, 2.3672, 6.2134", \
-                        "0.082340, 0.11040, 0.18579, 0.38748, 0.92699, 2.3673, 6.2133", \
-                        "0.084465, 0.11203, 0.18677, 0.38822, 0.92713, 2.3673, 6.2133", \
-                        "0.091679, 0.11772, 0.18971, 0.38918, 0.92773, 2.3675, 6.2133");
+                    values ("0.097098, 0.12633, 0.20506, 0.41489, 0.97525, 2.4715, 6.4668", \
+                        "0.097086, 0.12650, 0.20510, 0.41499, 0.97530, 2.4715, 6.4668", \
+                        "0.097092, 0.12650, 0.20514, 0.41491, 0.97531, 2.4715, 6.4668", \
+                        "0.097093, 0.12650, 0.20502, 0.41497, 0.97527, 2.4715, 6.4668", \
+                        "0.097681, 0.12687, 0.20520, 0.41487, 0.97535, 2.4715, 6.4667", \
+                        "0.099338, 0.12814, 0.20605, 0.41541, 0.97534, 2.4715, 6.4667", \
+                        "0.10508, 0.13265, 0.20831, 0.41622, 0.97602, 2.4717, 6.4669");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.040992, 0.050651, 0.075938, 0.14414, 0.32992, 0.82884, 2.1604", \
-                        "0.041054, 0.050588, 0.075945, 0.14417, 0.32994, 0.82877, 2.1606", \
-                        "0.041042, 0.050620, 0.075926, 0.14414, 0.32993, 0.82874, 2.1606", \
-                        "0.041045, 0.050677, 0.076038, 0.14419, 0.32994, 0.82885, 2.1603", \
-                        "0.043306, 0.052674, 0.077312, 0.14462, 0.32989, 0.82893, 2.1607", \
-                        "0.050532, 0.059920, 0.084213, 0.14994, 0.33234, 0.82902, 2.1607", \
-                        "0.066508, 0.075640, 0.098792, 0.15998, 0.33703, 0.83250, 2.1613");
+                    values ("0.046089, 0.055644, 0.080941, 0.14958, 0.33688, 0.84052, 2.1853", \
+                        "0.046108, 0.055670, 0.080985, 0.14959, 0.33692, 0.84058, 2.1853", \
+                        "0.046175, 0.055666, 0.080991, 0.14958, 0.33692, 0.84058, 2.1852", \
+                        "0.046171, 0.055710, 0.080948, 0.14957, 0.33689, 0.84041, 2.1853", \
+                        "0.048347, 0.057662, 0.082386, 0.15008, 0.33700, 0.84062, 2.1852", \
+                        "0.055094, 0.064362, 0.088720, 0.15502, 0.33915, 0.84083, 2.1854", \
+                        "0.069915, 0.078825, 0.10176, 0.16393, 0.34319, 0.84373, 2.1861");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isolo_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073679, 0.095183, 0.15168, 0.30047, 0.69638, 1.7527, 4.5733", \
-                        "0.076940, 0.098850, 0.15587, 0.30517, 0.70137, 1.7579, 4.5785", \
-                        "0.087450, 0.10945, 0.16666, 0.31673, 0.71348, 1.7703, 4.5910", \
-                        "0.11561, 0.13704, 0.19405, 0.34445, 0.74193, 1.7993, 4.6203", \
-                        "0.17364, 0.20153, 0.26088, 0.41055, 0.80832, 1.8664, 4.6878", \
-                        "0.26058, 0.30466, 0.39634, 0.56717, 0.96364, 2.0217, 4.8438", \
-                        "0.38652, 0.45582, 0.60103, 0.86878, 1.3271, 2.3826, 5.2040");
+                    values ("0.085333, 0.10752, 0.16577, 0.31982, 0.72974, 1.8236, 4.7441", \
+                        "0.088723, 0.11119, 0.16999, 0.32448, 0.73467, 1.8286, 4.7492", \
+                        "0.099043, 0.12162, 0.18075, 0.33592, 0.74667, 1.8409, 4.7616", \
+                        "0.12650, 0.14889, 0.20785, 0.36345, 0.77495, 1.8697, 4.7906", \
+                        "0.18818, 0.21470, 0.27414, 0.42911, 0.84095, 1.9364, 4.8579", \
+                        "0.28287, 0.32462, 0.41368, 0.58481, 0.99535, 2.0909, 5.0129", \
+                        "0.42077, 0.48637, 0.62712, 0.89260, 1.3567, 2.4497, 5.3711");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031790, 0.039375, 0.059278, 0.11174, 0.25121, 0.62339, 1.6171", \
-                        "0.037031, 0.044799, 0.064870, 0.11752, 0.25710, 0.62931, 1.6230", \
-                        "0.049282, 0.057192, 0.077517, 0.13042, 0.27013, 0.64242, 1.6362", \
-                        "0.073148, 0.084149, 0.10688, 0.16001, 0.29997, 0.67236, 1.6662", \
-                        "0.10765, 0.12540, 0.16211, 0.22873, 0.36890, 0.74129, 1.7349", \
-                        "0.15484, 0.18379, 0.24297, 0.35035, 0.52892, 0.90100, 1.8943", \
-                        "0.21157, 0.25863, 0.35510, 0.52885, 0.81557, 1.2720, 2.2631");
+                    values ("0.035374, 0.043029, 0.062978, 0.11563, 0.25563, 0.62916, 1.6266", \
+                        "0.040730, 0.048482, 0.068588, 0.12139, 0.26148, 0.63512, 1.6325", \
+                        "0.053018, 0.060917, 0.081277, 0.13436, 0.27459, 0.64822, 1.6457", \
+                        "0.078542, 0.088791, 0.11065, 0.16396, 0.30444, 0.67812, 1.6756", \
+                        "0.11597, 0.13262, 0.16773, 0.23279, 0.37332, 0.74709, 1.7444", \
+                        "0.16821, 0.19510, 0.25162, 0.35632, 0.53341, 0.90665, 1.9036", \
+                        "0.23295, 0.27664, 0.36859, 0.53817, 0.82194, 1.2774, 2.2722");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080834, 0.10946, 0.18547, 0.38756, 0.92695, 2.3673, 6.2133", \
-                        "0.080746, 0.10943, 0.18548, 0.38753, 0.92696, 2.3673, 6.2132", \
-                        "0.080428, 0.10928, 0.18549, 0.38742, 0.92696, 2.3673, 6.2133", \
-                        "0.083661, 0.11018, 0.18523, 0.38757, 0.92696, 2.3673, 6.2133", \
-                        "0.11556, 0.13537, 0.19581, 0.38726, 0.92698, 2.3672, 6.2134", \
-                        "0.17609, 0.20501, 0.26901, 0.42112, 0.92695, 2.3673, 6.2133", \
-                        "0.28169, 0.32654, 0.41910, 0.59545, 1.0021, 2.3673, 6.2134");
+                    values ("0.096560, 0.12619, 0.20506, 0.41485, 0.97532, 2.4715, 6.4668", \
+                        "0.096508, 0.12612, 0.20497, 0.41486, 0.97531, 2.4715, 6.4667", \
+                        "0.096285, 0.12608, 0.20504, 0.41498, 0.97533, 2.4715, 6.4668", \
+                        "0.097766, 0.12595, 0.20494, 0.41488, 0.97523, 2.4715, 6.4668", \
+                        "0.12624, 0.14779, 0.21326, 0.41488, 0.97536, 2.4715, 6.4667", \
+                        "0.19125, 0.21949, 0.28348, 0.44473, 0.97537, 2.4715, 6.4667", \
+                        "0.30488, 0.34723, 0.43776, 0.61574, 1.0440, 2.4716, 6.4669");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025006, 0.034747, 0.060881, 0.13085, 0.31754, 0.81621, 2.1474", \
-                        "0.025004, 0.034700, 0.060859, 0.13085, 0.31751, 0.81622, 2.1473", \
-                        "0.026286, 0.035074, 0.060864, 0.13082, 0.31750, 0.81609, 2.1472", \
-                        "0.039461, 0.046348, 0.066402, 0.13093, 0.31753, 0.81618, 2.1472", \
-                        "0.067233, 0.077372, 0.099879, 0.14975, 0.31844, 0.81622, 2.1471", \
-                        "0.11749, 0.13403, 0.16710, 0.23020, 0.36222, 0.81700, 2.1475", \
-                        "0.20851, 0.23461, 0.28797, 0.38399, 0.55080, 0.90718, 2.1477");
+                    values ("0.029588, 0.039397, 0.065810, 0.13634, 0.32500, 0.82833, 2.1725", \
+                        "0.029606, 0.039373, 0.065750, 0.13639, 0.32493, 0.82837, 2.1725", \
+                        "0.030265, 0.039428, 0.065802, 0.13640, 0.32495, 0.82845, 2.1726", \
+                        "0.042865, 0.049573, 0.070458, 0.13641, 0.32494, 0.82841, 2.1725", \
+                        "0.072054, 0.081620, 0.10339, 0.15429, 0.32576, 0.82846, 2.1726", \
+                        "0.12544, 0.14046, 0.17197, 0.23407, 0.36852, 0.82869, 2.1724", \
+                        "0.22101, 0.24529, 0.29580, 0.38966, 0.55619, 0.91817, 2.1725");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isolo_1__ss_125C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0061065, 0.0072072, 0.010144, 0.017756, 0.038124, 0.091826, 0.22691", \
-                        "0.0060049, 0.0071247, 0.010072, 0.017711, 0.038110, 0.091828, 0.22694", \
-                        "0.0058961, 0.0070103, 0.0099657, 0.017681, 0.038098, 0.091847, 0.22695", \
-                        "0.0057985, 0.0069041, 0.0098385, 0.017582, 0.038033, 0.091830, 0.22710", \
-                        "0.0057771, 0.0068600, 0.0097534, 0.017466, 0.037944, 0.091814, 0.22735", \
-                        "0.0058823, 0.0069377, 0.0097846, 0.017420, 0.037853, 0.091826, 0.22790", \
-                        "0.0062760, 0.0072980, 0.010070, 0.017593, 0.037889, 0.091924, 0.22908");
+                    values ("0.0070046, 0.0081020, 0.010989, 0.018637, 0.038999, 0.092401, 0.22480", \
+                        "0.0069148, 0.0080263, 0.010939, 0.018611, 0.038988, 0.092401, 0.22483", \
+                        "0.0068004, 0.0079180, 0.010851, 0.018558, 0.038963, 0.092404, 0.22489", \
+                        "0.0067014, 0.0078069, 0.010737, 0.018469, 0.038914, 0.092407, 0.22502", \
+                        "0.0066703, 0.0077527, 0.010650, 0.018361, 0.038829, 0.092418, 0.22533", \
+                        "0.0067644, 0.0078251, 0.010669, 0.018312, 0.038741, 0.092468, 0.22600", \
+                        "0.0071430, 0.0081665, 0.010946, 0.018478, 0.038776, 0.092633, 0.22746");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("-0.00052303, -0.0015622, -0.0043788, -0.011979, -0.032318, -0.086696, -0.23180", \
-                        "-0.00059165, -0.0016126, -0.0043870, -0.011934, -0.032263, -0.086626, -0.23177", \
-                        "-0.00073560, -0.0017149, -0.0044472, -0.011981, -0.032271, -0.086618, -0.23170", \
-                        "-0.00092050, -0.0018999, -0.0046001, -0.012052, -0.032301, -0.086609, -0.23171", \
-                        "-0.0010568, -0.0020715, -0.0047892, -0.012214, -0.032385, -0.086634, -0.23173", \
-                        "-0.0010120, -0.0020757, -0.0048864, -0.012375, -0.032519, -0.086704, -0.23176", \
-                        "-0.00060216, -0.0017202, -0.0046491, -0.012314, -0.032594, -0.086785, -0.23180");
+                    values ("-0.00055406, -0.0015992, -0.0044251, -0.012027, -0.032372, -0.086723, -0.23187", \
+                        "-0.00060305, -0.0016268, -0.0044251, -0.012002, -0.032333, -0.086677, -0.23182", \
+                        "-0.00072393, -0.0017234, -0.0044785, -0.012014, -0.032316, -0.086646, -0.23178", \
+                        "-0.00090875, -0.0018978, -0.0046137, -0.012086, -0.032340, -0.086643, -0.23177", \
+                        "-0.0010603, -0.0020723, -0.0048039, -0.012234, -0.032417, -0.086672, -0.23177", \
+                        "-0.0010401, -0.0020989, -0.0049077, -0.012394, -0.032544, -0.086738, -0.23180", \
+                        "-0.00065743, -0.0017687, -0.0046870, -0.012343, -0.032619, -0.086813, -0.23184");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isolo_1__ss_125C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073679, 0.095183, 0.15168, 0.30047, 0.69638, 1.7527, 4.5733", \
-                        "0.076940, 0.098850, 0.15587, 0.30517, 0.70137, 1.7579, 4.5785", \
-                        "0.087450, 0.10945, 0.16666, 0.31673, 0.71348, 1.7703, 4.5910", \
-                        "0.11561, 0.13704, 0.19405, 0.34445, 0.74193, 1.7993, 4.6203", \
-                        "0.17364, 0.20153, 0.26088, 0.41055, 0.80832, 1.8664, 4.6878", \
-                        "0.26058, 0.30466, 0.39634, 0.56717, 0.96364, 2.0217, 4.8438", \
-                        "0.38652, 0.45582, 0.60103, 0.86878, 1.3271, 2.3826, 5.2040");
+                    values ("0.085333, 0.10752, 0.16577, 0.31982, 0.72974, 1.8236, 4.7441", \
+                        "0.088723, 0.11119, 0.16999, 0.32448, 0.73467, 1.8286, 4.7492", \
+                        "0.099043, 0.12162, 0.18075, 0.33592, 0.74667, 1.8409, 4.7616", \
+                        "0.12650, 0.14889, 0.20785, 0.36345, 0.77495, 1.8697, 4.7906", \
+                        "0.18818, 0.21470, 0.27414, 0.42911, 0.84095, 1.9364, 4.8579", \
+                        "0.28287, 0.32462, 0.41368, 0.58481, 0.99535, 2.0909, 5.0129", \
+                        "0.42077, 0.48637, 0.62712, 0.89260, 1.3567, 2.4497, 5.3711");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031790, 0.039375, 0.059278, 0.11174, 0.25121, 0.62339, 1.6171", \
-                        "0.037031, 0.044799, 0.064870, 0.11752, 0.25710, 0.62931, 1.6230", \
-                        "0.049282, 0.057192, 0.077517, 0.13042, 0.27013, 0.64242, 1.6362", \
-                        "0.073148, 0.084149, 0.10688, 0.16001, 0.29997, 0.67236, 1.6662", \
-                        "0.10765, 0.12540, 0.16211, 0.22873, 0.36890, 0.74129, 1.7349", \
-                        "0.15484, 0.18379, 0.24297, 0.35035, 0.52892, 0.90100, 1.8943", \
-                        "0.21157, 0.25863, 0.35510, 0.52885, 0.81557, 1.2720, 2.2631");
+                    values ("0.035374, 0.043029, 0.062978, 0.11563, 0.25563, 0.62916, 1.6266", \
+                        "0.040730, 0.048482, 0.068588, 0.12139, 0.26148, 0.63512, 1.6325", \
+                        "0.053018, 0.060917, 0.081277, 0.13436, 0.27459, 0.64822, 1.6457", \
+                        "0.078542, 0.088791, 0.11065, 0.16396, 0.30444, 0.67812, 1.6756", \
+                        "0.11597, 0.13262, 0.16773, 0.23279, 0.37332, 0.74709, 1.7444", \
+                        "0.16821, 0.19510, 0.25162, 0.35632, 0.53341, 0.90665, 1.9036", \
+                        "0.23295, 0.27664, 0.36859, 0.53817, 0.82194, 1.2774, 2.2722");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080834, 0.10946, 0.18547, 0.38756, 0.92695, 2.3673, 6.2133", \
-                        "0.080746, 0.10943, 0.18548, 0.38753, 0.92696, 2.3673, 6.2132", \
-                        "0.080428, 0.10928, 0.18549, 0.38742, 0.92696, 2.3673, 6.2133", \
-                        "0.083661, 0.11018, 0.18523, 0.38757, 0.92696, 2.3673, 6.2133", \
-                        "0.11556, 0.13537, 0.19581, 0.38726, 0.92698, 2.3672, 6.2134", \
-                        "0.17609, 0.20501, 0.26901, 0.42112, 0.92695, 2.3673, 6.2133", \
-                        "0.28169, 0.32654, 0.41910, 0.59545, 1.0021, 2.3673, 6.2134");
+                    values ("0.096560, 0.12619, 0.20506, 0.41485, 0.97532, 2.4715, 6.4668", \
+                        "0.096508, 0.12612, 0.20497, 0.41486, 0.97531, 2.4715, 6.4667", \
+                        "0.096285, 0.12608, 0.20504, 0.41498, 0.97533, 2.4715, 6.4668", \
+                        "0.097766, 0.12595, 0.20494, 0.41488, 0.97523, 2.4715, 6.4668", \
+                        "0.12624, 0.14779, 0.21326, 0.41488, 0.97536, 2.4715, 6.4667", \
+                        "0.19125, 0.21949, 0.28348, 0.44473, 0.97537, 2.4715, 6.4667", \
+                        "0.30488, 0.34723, 0.43776, 0.61574, 1.0440, 2.4716, 6.4669");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025006, 0.034747, 0.060881, 0.13085, 0.31754, 0.81621, 2.1474", \
-                        "0.025004, 0.034700, 0.060859, 0.13085, 0.31751, 0.81622, 2.1473", \
-                        "0.026286, 0.035074, 0.060864, 0.13082, 0.31750, 0.81609, 2.1472", \
-                        "0.039461, 0.046348, 0.066402, 0.13093, 0.31753, 0.81618, 2.1472", \
-                        "0.067233, 0.077372, 0.099879, 0.14975, 0.31844, 0.81622, 2.1471", \
-                        "0.11749, 0.13403, 0.16710, 0.23020, 0.36222, 0.81700, 2.1475", \
-                        "0.20851, 0.23461, 0.28797, 0.38399, 0.55080, 0.90718, 2.1477");
+                    values ("0.029588, 0.039397, 0.065810, 0.13634, 0.32500, 0.82833, 2.1725", \
+                        "0.029606, 0.039373, 0.065750, 0.13639, 0.32493, 0.82837, 2.1725", \
+                        "0.030265, 0.039428, 0.065802, 0.13640, 0.32495, 0.82845, 2.1726", \
+                        "0.042865, 0.049573, 0.070458, 0.13641, 0.32494, 0.82841, 2.1725", \
+                        "0.072054, 0.081620, 0.10339, 0.15429, 0.32576, 0.82846, 2.1726", \
+                        "0.12544, 0.14046, 0.17197, 0.23407, 0.36852, 0.82869, 2.1724", \
+                        "0.22101, 0.24529, 0.29580, 0.38966, 0.55619, 0.91817, 2.1725");
                 }
             }
         }

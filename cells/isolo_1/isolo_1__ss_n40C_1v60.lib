@@ -51,21 +51,21 @@ library ("gatelabs__isolo_1__ss_n40C_1v60") {
     }
     cell ("gatelabs__isolo_1") {
         area : 12.512;
-        cell_leakage_power : 0.0069586;
+        cell_leakage_power : 0.0069587;
         leakage_power () {
-            value : 0.0080480;
+            value : 0.0080481;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0055866;
+            value : 0.0055867;
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.0081465;
+            value : 0.0081467;
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0060532;
+            value : 0.0060533;
             when : "A&SLEEP";
         }
         pg_pin ("VPWR") {
@@ -92,9 +92,9 @@ library ("gatelabs__isolo_1__ss_n40C_1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0018461;
-            rise_capacitance : 0.0018469;
-            fall_capacitance : 0.0018454;
+            capacitance : 0.0018011;
+            rise_capacitance : 0.0018014;
+            fall_capacitance : 0.0018008;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isolo_1__ss_n40C_1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0017465;
-            rise_capacitance : 0.0017464;
-            fall_capacitance : 0.0017465;
+            capacitance : 0.0018597;
+            rise_capacitance : 0.0018601;
+            fall_capacitance : 0.0018594;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isolo_1__ss_n40C_1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.028955;
+            max_capacitance : 0.026999;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isolo_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18116, 0.21432, 0.30091, 0.52796, 1.1304, 2.7374, 7.0283", \
-                        "0.18710, 0.22024, 0.30692, 0.53416, 1.1366, 2.7435, 7.0344", \
-                        "0.20062, 0.23361, 0.32024, 0.54790, 1.1507, 2.7577, 7.0485", \
-                        "0.23244, 0.26528, 0.35173, 0.57974, 1.1834, 2.7908, 7.0817", \
-                        "0.29624, 0.32891, 0.41516, 0.64314, 1.2474, 2.8556, 7.1468", \
-                        "0.40631, 0.43899, 0.52508, 0.75291, 1.3574, 2.9664, 7.2582", \
-                        "0.59634, 0.62889, 0.71480, 0.94241, 1.5471, 3.1564, 7.4488");
+                    values ("0.19249, 0.22620, 0.31494, 0.54910, 1.1720, 2.8341, 7.2722", \
+                        "0.19841, 0.23218, 0.32098, 0.55525, 1.1781, 2.8402, 7.2783", \
+                        "0.21204, 0.24572, 0.33456, 0.56915, 1.1923, 2.8544, 7.2925", \
+                        "0.24402, 0.27758, 0.36638, 0.60133, 1.2250, 2.8874, 7.3256", \
+                        "0.30638, 0.33982, 0.42846, 0.66347, 1.2876, 2.9505, 7.3889", \
+                        "0.41390, 0.44736, 0.53591, 0.77084, 1.3953, 3.0587, 7.4974", \
+                        "0.59945, 0.63278, 0.72118, 0.95593, 1.5804, 3.2442, 7.6834");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13715, 0.14495, 0.16359, 0.20830, 0.32225, 0.62402, 1.4288", \
-                        "0.14392, 0.15172, 0.17036, 0.21508, 0.32901, 0.63077, 1.4355", \
-                        "0.16073, 0.16851, 0.18714, 0.23185, 0.34578, 0.64754, 1.4522", \
-                        "0.20129, 0.20910, 0.22779, 0.27253, 0.38644, 0.68820, 1.4929", \
-                        "0.29695, 0.30481, 0.32357, 0.36839, 0.48235, 0.78410, 1.5889", \
-                        "0.50816, 0.51651, 0.53615, 0.58171, 0.69573, 0.99745, 1.8021", \
-                        "0.91906, 0.92918, 0.95163, 1.0004, 1.1161, 1.4182, 2.2225");
+                    values ("0.13576, 0.14338, 0.16184, 0.20660, 0.32093, 0.62405, 1.4324", \
+                        "0.14277, 0.15038, 0.16884, 0.21360, 0.32794, 0.63104, 1.4393", \
+                        "0.15981, 0.16741, 0.18589, 0.23065, 0.34499, 0.64806, 1.4564", \
+                        "0.20060, 0.20821, 0.22671, 0.27147, 0.38581, 0.68888, 1.4973", \
+                        "0.29621, 0.30388, 0.32241, 0.36724, 0.48160, 0.78474, 1.5931", \
+                        "0.50544, 0.51362, 0.53302, 0.57861, 0.69303, 0.99610, 1.8044", \
+                        "0.91182, 0.92147, 0.94347, 0.99210, 1.1082, 1.4119, 2.2197");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10663, 0.14729, 0.25677, 0.54819, 1.3267, 3.4052, 8.9555", \
-                        "0.10665, 0.14736, 0.25665, 0.54824, 1.3267, 3.4052, 8.9554", \
-                        "0.10666, 0.14730, 0.25672, 0.54829, 1.3267, 3.4052, 8.9554", \
-                        "0.10653, 0.14747, 0.25674, 0.54828, 1.3267, 3.4052, 8.9554", \
-                        "0.10665, 0.14753, 0.25660, 0.54830, 1.3267, 3.4052, 8.9554", \
-                        "0.10730, 0.14803, 0.25715, 0.54856, 1.3267, 3.4052, 8.9555", \
-                        "0.10833, 0.14868, 0.25757, 0.54899, 1.3271, 3.4053, 8.9555");
+                    values ("0.12776, 0.16998, 0.28313, 0.58464, 1.3899, 3.5398, 9.2807", \
+                        "0.12789, 0.16993, 0.28316, 0.58472, 1.3899, 3.5398, 9.2807", \
+                        "0.12788, 0.17019, 0.28314, 0.58474, 1.3899, 3.5398, 9.2807", \
+                        "0.12779, 0.17019, 0.28319, 0.58471, 1.3899, 3.5398, 9.2807", \
+                        "0.12804, 0.17024, 0.28309, 0.58478, 1.3899, 3.5398, 9.2807", \
+                        "0.12814, 0.17040, 0.28345, 0.58497, 1.3900, 3.5398, 9.2807", \
+                        "0.12897, 0.17102, 0.28360, 0.58523, 1.3902, 3.5398, 9.2807");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032127, 0.039778, 0.059603, 0.11230, 0.25757, 0.65134, 1.7042", \
-                        "0.032103, 0.039801, 0.059593, 0.11231, 0.25757, 0.65133, 1.7043", \
-                        "0.032119, 0.039810, 0.059581, 0.11230, 0.25756, 0.65136, 1.7043", \
-                        "0.032136, 0.039821, 0.059611, 0.11231, 0.25757, 0.65139, 1.7043", \
-                        "0.032215, 0.039923, 0.059657, 0.11233, 0.25758, 0.65135, 1.7042", \
-                        "0.035512, 0.043103, 0.062453, 0.11383, 0.25780, 0.65142, 1.7043", \
-                        "0.046327, 0.054135, 0.072834, 0.12166, 0.26183, 0.65259, 1.7042");
+                    values ("0.035997, 0.043509, 0.063265, 0.11618, 0.26253, 0.65968, 1.7217", \
+                        "0.035952, 0.043547, 0.063260, 0.11618, 0.26253, 0.65967, 1.7216", \
+                        "0.035945, 0.043499, 0.063221, 0.11618, 0.26248, 0.65967, 1.7216", \
+                        "0.035971, 0.043513, 0.063194, 0.11618, 0.26253, 0.65965, 1.7216", \
+                        "0.036039, 0.043586, 0.063267, 0.11620, 0.26252, 0.65956, 1.7216", \
+                        "0.039290, 0.046723, 0.066064, 0.11779, 0.26281, 0.65968, 1.7217", \
+                        "0.049362, 0.056967, 0.075588, 0.12490, 0.26650, 0.66072, 1.7215");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isolo_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0070507, 0.0081735, 0.011093, 0.018760, 0.039118, 0.089671, 0.18893", \
-                        "0.0069938, 0.0081131, 0.011043, 0.018726, 0.039077, 0.089626, 0.18895", \
-                        "0.0068914, 0.0079925, 0.010922, 0.018626, 0.038984, 0.089585, 0.18907", \
-                        "0.0067060, 0.0078129, 0.010738, 0.018448, 0.038847, 0.089542, 0.18931", \
-                        "0.0065214, 0.0076216, 0.010532, 0.018245, 0.038672, 0.089626, 0.19024", \
-                        "0.0063790, 0.0074703, 0.010368, 0.018075, 0.038516, 0.090097, 0.19311", \
-                        "0.0062679, 0.0073569, 0.010250, 0.017934, 0.038380, 0.091113, 0.20015");
+                    values ("0.0071471, 0.0082469, 0.011146, 0.018800, 0.039125, 0.088401, 0.18040", \
+                        "0.0071050, 0.0082048, 0.011106, 0.018765, 0.039091, 0.088385, 0.18044", \
+                        "0.0070138, 0.0081117, 0.011014, 0.018683, 0.039019, 0.088364, 0.18056", \
+                        "0.0068677, 0.0079614, 0.010863, 0.018544, 0.038902, 0.088366, 0.18088", \
+                        "0.0067111, 0.0078015, 0.010698, 0.018384, 0.038765, 0.088545, 0.18195", \
+                        "0.0065917, 0.0076768, 0.010565, 0.018247, 0.038650, 0.089204, 0.18514", \
+                        "0.0065035, 0.0075865, 0.010468, 0.018136, 0.038552, 0.090582, 0.19295");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0096417, 0.0085774, 0.0057337, -0.0018775, -0.022220, -0.076558, -0.22163", \
-                        "0.0095543, 0.0084925, 0.0056583, -0.0019663, -0.022337, -0.076612, -0.22176", \
-                        "0.0094387, 0.0083796, 0.0055358, -0.0020792, -0.022426, -0.076763, -0.22189", \
-                        "0.0093143, 0.0082608, 0.0054230, -0.0021820, -0.022526, -0.076866, -0.22197", \
-                        "0.0091823, 0.0081337, 0.0053105, -0.0022820, -0.022619, -0.076952, -0.22208", \
-                        "0.0090494, 0.0080030, 0.0051924, -0.0023809, -0.022692, -0.077013, -0.22213", \
-                        "0.0089332, 0.0078872, 0.0050796, -0.0024766, -0.022766, -0.077069, -0.22218");
+                    values ("0.0091931, 0.0081273, 0.0052764, -0.0023415, -0.022688, -0.077024, -0.22214", \
+                        "0.0091368, 0.0080707, 0.0052190, -0.0023997, -0.022747, -0.077084, -0.22220", \
+                        "0.0090596, 0.0079940, 0.0051430, -0.0024765, -0.022825, -0.077163, -0.22228", \
+                        "0.0089757, 0.0079126, 0.0050673, -0.0025491, -0.022896, -0.077236, -0.22235", \
+                        "0.0088887, 0.0078308, 0.0049923, -0.0026129, -0.022954, -0.077292, -0.22241", \
+                        "0.0087954, 0.0077417, 0.0049141, -0.0026775, -0.023003, -0.077333, -0.22245", \
+                        "0.0087132, 0.0076600, 0.0048372, -0.0027409, -0.023053, -0.077370, -0.22248");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isolo_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18116, 0.21432, 0.30091, 0.52796, 1.1304, 2.7374, 7.0283", \
-                        "0.18710, 0.22024, 0.30692, 0.53416, 1.1366, 2.7435, 7.0344", \
-                        "0.20062, 0.23361, 0.32024, 0.54790, 1.1507, 2.7577, 7.0485", \
-                        "0.23244, 0.26528, 0.35173, 0.57974, 1.1834, 2.7908, 7.0817", \
-                        "0.29624, 0.32891, 0.41516, 0.64314, 1.2474, 2.8556, 7.1468", \
-                        "0.40631, 0.43899, 0.52508, 0.75291, 1.3574, 2.9664, 7.2582", \
-                        "0.59634, 0.62889, 0.71480, 0.94241, 1.5471, 3.1564, 7.4488");
+                    values ("0.19249, 0.22620, 0.31494, 0.54910, 1.1720, 2.8341, 7.2722", \
+                        "0.19841, 0.23218, 0.32098, 0.55525, 1.1781, 2.8402, 7.2783", \
+                        "0.21204, 0.24572, 0.33456, 0.56915, 1.1923, 2.8544, 7.2925", \
+                        "0.24402, 0.27758, 0.36638, 0.60133, 1.2250, 2.8874, 7.3256", \
+                        "0.30638, 0.33982, 0.42846, 0.66347, 1.2876, 2.9505, 7.3889", \
+                        "0.41390, 0.44736, 0.53591, 0.77084, 1.3953, 3.0587, 7.4974", \
+                        "0.59945, 0.63278, 0.72118, 0.95593, 1.5804, 3.2442, 7.6834");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13715, 0.14495, 0.16359, 0.20830, 0.32225, 0.62402, 1.4288", \
-                        "0.14392, 0.15172, 0.17036, 0.21508, 0.32901, 0.63077, 1.4355", \
-                        "0.16073, 0.16851, 0.18714, 0.23185, 0.34578, 0.64754, 1.4522", \
-                        "0.20129, 0.20910, 0.22779, 0.27253, 0.38644, 0.68820, 1.4929", \
-                        "0.29695, 0.30481, 0.32357, 0.36839, 0.48235, 0.78410, 1.5889", \
-                        "0.50816, 0.51651, 0.53615, 0.58171, 0.69573, 0.99745, 1.8021", \
-                        "0.91906, 0.92918, 0.95163, 1.0004, 1.1161, 1.4182, 2.2225");
+                    values ("0.13576, 0.14338, 0.16184, 0.20660, 0.32093, 0.62405, 1.4324", \
+                        "0.14277, 0.15038, 0.16884, 0.21360, 0.32794, 0.63104, 1.4393", \
+                        "0.15981, 0.16741, 0.18589, 0.23065, 0.34499, 0.64806, 1.4564", \
+                        "0.20060, 0.20821, 0.22671, 0.27147, 0.38581, 0.68888, 1.4973", \
+                        "0.29621, 0.30388, 0.32241, 0.36724, 0.48160, 0.78474, 1.5931", \
+                        "0.50544, 0.51362, 0.53302, 0.57861, 0.69303, 0.99610, 1.8044", \
+                        "0.91182, 0.92147, 0.94347, 0.99210, 1.1082, 1.4119, 2.2197");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10663, 0.14729, 0.25677, 0.54819, 1.3267, 3.4052, 8.9555", \
-                        "0.10665, 0.14736, 0.25665, 0.54824, 1.3267, 3.4052, 8.9554", \
-                        "0.10666, 0.14730, 0.25672, 0.54829, 1.3267, 3.4052, 8.9554", \
-                        "0.10653, 0.14747, 0.25674, 0.54828, 1.3267, 3.4052, 8.9554", \
-                        "0.10665, 0.14753, 0.25660, 0.54830, 1.3267, 3.4052, 8.9554", \
-                        "0.10730, 0.14803, 0.25715, 0.54856, 1.3267, 3.4052, 8.9555", \
-                        "0.10833, 0.14868, 0.25757, 0.54899, 1.3271, 3.4053, 8.9555");
+                    values ("0.12776, 0.16998, 0.28313, 0.58464, 1.3899, 3.5398, 9.2807", \
+                        "0.12789, 0.16993, 0.28316, 0.58472, 1.3899, 3.5398, 9.2807", \
+                        "0.12788, 0.17019, 0.28314, 0.58474, 1.3899, 3.5398, 9.2807", \
+                        "0.12779, 0.17019, 0.28319, 0.58471, 1.3899, 3.5398, 9.2807", \
+                        "0.12804, 0.17024, 0.28309, 0.58478, 1.3899, 3.5398, 9.2807", \
+                        "0.12814, 0.17040, 0.28345, 0.58497, 1.3900, 3.5398, 9.2807", \
+                        "0.12897, 0.17102, 0.28360, 0.58523, 1.3902, 3.5398, 9.2807");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032127, 0.039778, 0.059603, 0.11230, 0.25757, 0.65134, 1.7042", \
-                        "0.032103, 0.039801, 0.059593, 0.11231, 0.25757, 0.65133, 1.7043", \
-                        "0.032119, 0.039810, 0.059581, 0.11230, 0.25756, 0.65136, 1.7043", \
-                        "0.032136, 0.039821, 0.059611, 0.11231, 0.25757, 0.65139, 1.7043", \
-                        "0.032215, 0.039923, 0.059657, 0.11233, 0.25758, 0.65135, 1.7042", \
-                        "0.035512, 0.043103, 0.062453, 0.11383, 0.25780, 0.65142, 1.7043", \
-                        "0.046327, 0.054135, 0.072834, 0.12166, 0.26183, 0.65259, 1.7042");
+                    values ("0.035997, 0.043509, 0.063265, 0.11618, 0.26253, 0.65968, 1.7217", \
+                        "0.035952, 0.043547, 0.063260, 0.11618, 0.26253, 0.65967, 1.7216", \
+                        "0.035945, 0.043499, 0.063221, 0.11618, 0.26248, 0.65967, 1.7216", \
+                        "0.035971, 0.043513, 0.063194, 0.11618, 0.26253, 0.65965, 1.7216", \
+                        "0.036039, 0.043586, 0.063267, 0.11620, 0.26252, 0.65956, 1.7216", \
+                        "0.039290, 0.046723, 0.066064, 0.11779, 0.26281, 0.65968, 1.7217", \
+                        "0.049362, 0.056967, 0.075588, 0.12490, 0.26650, 0.66072, 1.7215");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isolo_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10807, 0.14072, 0.22632, 0.45257, 1.0548, 2.6619, 6.9529", \
-                        "0.11242, 0.14535, 0.23157, 0.45853, 1.0612, 2.6685, 6.9596", \
-                        "0.12642, 0.15926, 0.24575, 0.47349, 1.0770, 2.6847, 6.9760", \
-                        "0.16346, 0.19597, 0.28207, 0.51004, 1.1145, 2.7230, 7.0147", \
-                        "0.25271, 0.28483, 0.37036, 0.59768, 1.2023, 2.8119, 7.1043", \
-                        "0.44629, 0.48825, 0.57791, 0.80416, 1.4079, 3.0177, 7.3112", \
-                        "0.81584, 0.88469, 1.0256, 1.2848, 1.8865, 3.4950, 7.7887");
+                    values ("0.12524, 0.15880, 0.24718, 0.48112, 1.1040, 2.7662, 7.2044", \
+                        "0.12972, 0.16359, 0.25252, 0.48708, 1.1104, 2.7728, 7.2110", \
+                        "0.14356, 0.17742, 0.26667, 0.50202, 1.1260, 2.7889, 7.2273", \
+                        "0.18024, 0.21383, 0.30284, 0.53850, 1.1634, 2.8271, 7.2659", \
+                        "0.26897, 0.30224, 0.39075, 0.62585, 1.2511, 2.9157, 7.3553", \
+                        "0.46806, 0.50795, 0.59762, 0.83169, 1.4562, 3.1211, 7.5616", \
+                        "0.85043, 0.91524, 1.0517, 1.3109, 1.9334, 3.5971, 8.0381");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025553, 0.031640, 0.047593, 0.089972, 0.20281, 0.50404, 1.3083", \
-                        "0.031701, 0.037847, 0.053889, 0.096337, 0.20924, 0.51045, 1.3148", \
-                        "0.045896, 0.052119, 0.068276, 0.11082, 0.22378, 0.52500, 1.3294", \
-                        "0.073271, 0.082498, 0.10156, 0.14410, 0.25704, 0.55829, 1.3626", \
-                        "0.11877, 0.13387, 0.16462, 0.22060, 0.33403, 0.63507, 1.4393", \
-                        "0.19572, 0.22057, 0.27083, 0.36100, 0.51137, 0.81262, 1.6162", \
-                        "0.32342, 0.36624, 0.45089, 0.59879, 0.83978, 1.2244, 2.0257");
+                    values ("0.028542, 0.034628, 0.050737, 0.093301, 0.20668, 0.50927, 1.3172", \
+                        "0.034716, 0.040878, 0.057083, 0.099705, 0.21309, 0.51566, 1.3236", \
+                        "0.048936, 0.055178, 0.071445, 0.11420, 0.22763, 0.53025, 1.3382", \
+                        "0.077827, 0.086481, 0.10472, 0.14749, 0.26094, 0.56355, 1.3715", \
+                        "0.12608, 0.14016, 0.16944, 0.22420, 0.33784, 0.64032, 1.4480", \
+                        "0.20752, 0.23060, 0.27836, 0.36627, 0.51528, 0.81777, 1.6250", \
+                        "0.34346, 0.38287, 0.46283, 0.60700, 0.84567, 1.2294, 2.0341");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10633, 0.14747, 0.25671, 0.54829, 1.3266, 3.4052, 8.9554", \
-                        "0.10646, 0.14730, 0.25659, 0.54831, 1.3267, 3.4052, 8.9554", \
-                        "0.10638, 0.14749, 0.25676, 0.54823, 1.3266, 3.4052, 8.9555", \
-                        "0.10623, 0.14718, 0.25674, 0.54826, 1.3267, 3.4052, 8.9554", \
-                        "0.11141, 0.14881, 0.25667, 0.54826, 1.3267, 3.4052, 8.9554", \
-                        "0.15859, 0.18703, 0.27273, 0.54828, 1.3267, 3.4052, 8.9555", \
-                        "0.26444, 0.30347, 0.38783, 0.59973, 1.3268, 3.4053, 8.9555");
+                    values ("0.12753, 0.16989, 0.28303, 0.58465, 1.3899, 3.5398, 9.2807", \
+                        "0.12783, 0.16996, 0.28309, 0.58470, 1.3899, 3.5398, 9.2807", \
+                        "0.12780, 0.17018, 0.28308, 0.58476, 1.3899, 3.5398, 9.2807", \
+                        "0.12740, 0.17004, 0.28307, 0.58476, 1.3899, 3.5398, 9.2807", \
+                        "0.13048, 0.17053, 0.28314, 0.58476, 1.3900, 3.5398, 9.2807", \
+                        "0.17362, 0.20322, 0.29591, 0.58470, 1.3900, 3.5399, 9.2807", \
+                        "0.28488, 0.32214, 0.40585, 0.63015, 1.3900, 3.5399, 9.2807");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019404, 0.027112, 0.047832, 0.10309, 0.25071, 0.64489, 1.6975", \
-                        "0.019398, 0.027129, 0.047824, 0.10309, 0.25069, 0.64493, 1.6975", \
-                        "0.021166, 0.027959, 0.047824, 0.10310, 0.25069, 0.64489, 1.6974", \
-                        "0.032639, 0.038585, 0.053844, 0.10365, 0.25071, 0.64490, 1.6976", \
-                        "0.055851, 0.064483, 0.083282, 0.12192, 0.25226, 0.64489, 1.6976", \
-                        "0.098756, 0.11186, 0.13933, 0.19229, 0.29562, 0.64684, 1.6975", \
-                        "0.18305, 0.20283, 0.24415, 0.32217, 0.46048, 0.73681, 1.6985");
+                    values ("0.023098, 0.030893, 0.051744, 0.10753, 0.25637, 0.65404, 1.7158", \
+                        "0.023077, 0.030865, 0.051767, 0.10750, 0.25635, 0.65403, 1.7158", \
+                        "0.024314, 0.031359, 0.051749, 0.10750, 0.25635, 0.65395, 1.7158", \
+                        "0.035671, 0.041267, 0.057115, 0.10818, 0.25637, 0.65398, 1.7157", \
+                        "0.060095, 0.068045, 0.086319, 0.12574, 0.25794, 0.65393, 1.7159", \
+                        "0.10486, 0.11735, 0.14370, 0.19566, 0.30012, 0.65587, 1.7157", \
+                        "0.19246, 0.21080, 0.25039, 0.32690, 0.46477, 0.74452, 1.7165");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isolo_1__ss_n40C_1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0057693, 0.0068669, 0.0097582, 0.017411, 0.037761, 0.088567, 0.18877", \
-                        "0.0056849, 0.0067923, 0.0097139, 0.017366, 0.037760, 0.088578, 0.18883", \
-                        "0.0055834, 0.0066909, 0.0096231, 0.017328, 0.037713, 0.088598, 0.18897", \
-                        "0.0055216, 0.0066184, 0.0095255, 0.017236, 0.037666, 0.088641, 0.18926", \
-                        "0.0054704, 0.0065600, 0.0094545, 0.017149, 0.037586, 0.088735, 0.18991", \
-                        "0.0054403, 0.0065223, 0.0094021, 0.017076, 0.037498, 0.088969, 0.19139", \
-                        "0.0054118, 0.0064951, 0.0093699, 0.017024, 0.037428, 0.089481, 0.19467");
+                    values ("0.0066629, 0.0077572, 0.010642, 0.018288, 0.038620, 0.088196, 0.18106", \
+                        "0.0065871, 0.0076897, 0.010595, 0.018262, 0.038609, 0.088209, 0.18113", \
+                        "0.0064976, 0.0076013, 0.010518, 0.018212, 0.038585, 0.088238, 0.18127", \
+                        "0.0064224, 0.0075171, 0.010426, 0.018132, 0.038539, 0.088300, 0.18159", \
+                        "0.0063677, 0.0074565, 0.010349, 0.018040, 0.038462, 0.088441, 0.18231", \
+                        "0.0063332, 0.0074145, 0.010295, 0.017967, 0.038377, 0.088762, 0.18394", \
+                        "0.0063055, 0.0073864, 0.010261, 0.017917, 0.038311, 0.089452, 0.18756");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("-0.00052462, -0.0015749, -0.0044144, -0.012036, -0.032385, -0.086739, -0.23188", \
-                        "-0.00054727, -0.0015845, -0.0044074, -0.012007, -0.032384, -0.086701, -0.23175", \
-                        "-0.00061674, -0.0016374, -0.0044257, -0.012001, -0.032326, -0.086681, -0.23178", \
-                        "-0.00074161, -0.0017418, -0.0044957, -0.012024, -0.032339, -0.086672, -0.23185", \
-                        "-0.00089286, -0.0018961, -0.0046305, -0.012114, -0.032371, -0.086675, -0.23182", \
-                        "-0.0010070, -0.0020317, -0.0047905, -0.012257, -0.032455, -0.086713, -0.23182", \
-                        "-0.0010809, -0.0021232, -0.0049176, -0.012421, -0.032597, -0.086792, -0.23185");
+                    values ("-0.00055536, -0.0016131, -0.0044561, -0.012071, -0.032422, -0.086775, -0.23192", \
+                        "-0.00057089, -0.0016172, -0.0044458, -0.012049, -0.032395, -0.086745, -0.23189", \
+                        "-0.00062742, -0.0016548, -0.0044583, -0.012040, -0.032373, -0.086719, -0.23186", \
+                        "-0.00074218, -0.0017516, -0.0045197, -0.012064, -0.032373, -0.086707, -0.23184", \
+                        "-0.00089455, -0.0019005, -0.0046468, -0.012142, -0.032405, -0.086713, -0.23184", \
+                        "-0.0010212, -0.0020458, -0.0048079, -0.012280, -0.032485, -0.086748, -0.23185", \
+                        "-0.0011034, -0.0021448, -0.0049402, -0.012446, -0.032624, -0.086824, -0.23188");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isolo_1__ss_n40C_1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10807, 0.14072, 0.22632, 0.45257, 1.0548, 2.6619, 6.9529", \
-                        "0.11242, 0.14535, 0.23157, 0.45853, 1.0612, 2.6685, 6.9596", \
-                        "0.12642, 0.15926, 0.24575, 0.47349, 1.0770, 2.6847, 6.9760", \
-                        "0.16346, 0.19597, 0.28207, 0.51004, 1.1145, 2.7230, 7.0147", \
-                        "0.25271, 0.28483, 0.37036, 0.59768, 1.2023, 2.8119, 7.1043", \
-                        "0.44629, 0.48825, 0.57791, 0.80416, 1.4079, 3.0177, 7.3112", \
-                        "0.81584, 0.88469, 1.0256, 1.2848, 1.8865, 3.4950, 7.7887");
+                    values ("0.12524, 0.15880, 0.24718, 0.48112, 1.1040, 2.7662, 7.2044", \
+                        "0.12972, 0.16359, 0.25252, 0.48708, 1.1104, 2.7728, 7.2110", \
+                        "0.14356, 0.17742, 0.26667, 0.50202, 1.1260, 2.7889, 7.2273", \
+                        "0.18024, 0.21383, 0.30284, 0.53850, 1.1634, 2.8271, 7.2659", \
+                        "0.26897, 0.30224, 0.39075, 0.62585, 1.2511, 2.9157, 7.3553", \
+                        "0.46806, 0.50795, 0.59762, 0.83169, 1.4562, 3.1211, 7.5616", \
+                        "0.85043, 0.91524, 1.0517, 1.3109, 1.9334, 3.5971, 8.0381");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025553, 0.031640, 0.047593, 0.089972, 0.20281, 0.50404, 1.3083", \
-                        "0.031701, 0.037847, 0.053889, 0.096337, 0.20924, 0.51045, 1.3148", \
-                        "0.045896, 0.052119, 0.068276, 0.11082, 0.22378, 0.52500, 1.3294", \
-                        "0.073271, 0.082498, 0.10156, 0.14410, 0.25704, 0.55829, 1.3626", \
-                        "0.11877, 0.13387, 0.16462, 0.22060, 0.33403, 0.63507, 1.4393", \
-                        "0.19572, 0.22057, 0.27083, 0.36100, 0.51137, 0.81262, 1.6162", \
-                        "0.32342, 0.36624, 0.45089, 0.59879, 0.83978, 1.2244, 2.0257");
+                    values ("0.028542, 0.034628, 0.050737, 0.093301, 0.20668, 0.50927, 1.3172", \
+                        "0.034716, 0.040878, 0.057083, 0.099705, 0.21309, 0.51566, 1.3236", \
+                        "0.048936, 0.055178, 0.071445, 0.11420, 0.22763, 0.53025, 1.3382", \
+                        "0.077827, 0.086481, 0.10472, 0.14749, 0.26094, 0.56355, 1.3715", \
+                        "0.12608, 0.14016, 0.16944, 0.22420, 0.33784, 0.64032, 1.4480", \
+                        "0.20752, 0.23060, 0.27836, 0.36627, 0.51528, 0.81777, 1.6250", \
+                        "0.34346, 0.38287, 0.46283, 0.60700, 0.84567, 1.2294, 2.0341");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10633, 0.14747, 0.25671, 0.54829, 1.3266, 3.4052, 8.9554", \
-                        "0.10646, 0.14730, 0.25659, 0.54831, 1.3267, 3.4052, 8.9554", \
-                        "0.10638, 0.14749, 0.25676, 0.54823, 1.3266, 3.4052, 8.9555", \
-                        "0.10623, 0.14718, 0.25674, 0.54826, 1.3267, 3.4052, 8.9554", \
-                        "0.11141, 0.14881, 0.25667, 0.54826, 1.3267, 3.4052, 8.9554", \
-                        "0.15859, 0.18703, 0.27273, 0.54828, 1.3267, 3.4052, 8.9555", \
-                        "0.26444, 0.30347, 0.38783, 0.59973, 1.3268, 3.4053, 8.9555");
+                    values ("0.12753, 0.16989, 0.28303, 0.58465, 1.3899, 3.5398, 9.2807", \
+                        "0.12783, 0.16996, 0.28309, 0.58470, 1.3899, 3.5398, 9.2807", \
+                        "0.12780, 0.17018, 0.28308, 0.58476, 1.3899, 3.5398, 9.2807", \
+                        "0.12740, 0.17004, 0.28307, 0.58476, 1.3899, 3.5398, 9.2807", \
+                        "0.13048, 0.17053, 0.28314, 0.58476, 1.3900, 3.5398, 9.2807", \
+                        "0.17362, 0.20322, 0.29591, 0.58470, 1.3900, 3.5399, 9.2807", \
+                        "0.28488, 0.32214, 0.40585, 0.63015, 1.3900, 3.5399, 9.2807");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019404, 0.027112, 0.047832, 0.10309, 0.25071, 0.64489, 1.6975", \
-                        "0.019398, 0.027129, 0.047824, 0.10309, 0.25069, 0.64493, 1.6975", \
-                        "0.021166, 0.027959, 0.047824, 0.10310, 0.25069, 0.64489, 1.6974", \
-                        "0.032639, 0.038585, 0.053844, 0.10365, 0.25071, 0.64490, 1.6976", \
-                        "0.055851, 0.064483, 0.083282, 0.12192, 0.25226, 0.64489, 1.6976", \
-                        "0.098756, 0.11186, 0.13933, 0.19229, 0.29562, 0.64684, 1.6975", \
-                        "0.18305, 0.20283, 0.24415, 0.32217, 0.46048, 0.73681, 1.6985");
+                    values ("0.023098, 0.030893, 0.051744, 0.10753, 0.25637, 0.65404, 1.7158", \
+                        "0.023077, 0.030865, 0.051767, 0.10750, 0.25635, 0.65403, 1.7158", \
+                        "0.024314, 0.031359, 0.051749, 0.10750, 0.25635, 0.65395, 1.7158", \
+                        "0.035671, 0.041267, 0.057115, 0.10818, 0.25637, 0.65398, 1.7157", \
+                        "0.060095, 0.068045, 0.086319, 0.12574, 0.25794, 0.65393, 1.7159", \
+                        "0.10486, 0.11735, 0.14370, 0.19566, 0.30012, 0.65587, 1.7157", \
+                        "0.19246, 0.21080, 0.25039, 0.32690, 0.46477, 0.74452, 1.7165");
                 }
             }
         }

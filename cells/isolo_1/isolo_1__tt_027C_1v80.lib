@@ -51,13 +51,13 @@ library ("gatelabs__isolo_1__tt_027C_1v80") {
     }
     cell ("gatelabs__isolo_1") {
         area : 12.512;
-        cell_leakage_power : 0.011220;
+        cell_leakage_power : 0.011221;
         leakage_power () {
             value : 0.011401;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0091957;
+            value : 0.0091958;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -92,9 +92,9 @@ library ("gatelabs__isolo_1__tt_027C_1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0019950;
-            rise_capacitance : 0.0019949;
-            fall_capacitance : 0.0019950;
+            capacitance : 0.0019495;
+            rise_capacitance : 0.0019498;
+            fall_capacitance : 0.0019492;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isolo_1__tt_027C_1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0018970;
-            rise_capacitance : 0.0018980;
-            fall_capacitance : 0.0018959;
+            capacitance : 0.0020082;
+            rise_capacitance : 0.0020083;
+            fall_capacitance : 0.0020081;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isolo_1__tt_027C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.057760;
+            max_capacitance : 0.053061;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isolo_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.099133, 0.11515, 0.15645, 0.26405, 0.54877, 1.3078, 3.3340", \
-                        "0.10359, 0.11947, 0.16079, 0.26848, 0.55327, 1.3123, 3.3385", \
-                        "0.11399, 0.12977, 0.17100, 0.27889, 0.56399, 1.3231, 3.3494", \
-                        "0.13414, 0.14989, 0.19097, 0.29901, 0.58446, 1.3439, 3.3703", \
-                        "0.16116, 0.17679, 0.21787, 0.32596, 0.61165, 1.3715, 3.3982", \
-                        "0.19067, 0.20646, 0.24747, 0.35543, 0.64137, 1.4015, 3.4285", \
-                        "0.20634, 0.22337, 0.26523, 0.37298, 0.65876, 1.4193, 3.4465");
+                    values ("0.10586, 0.12213, 0.16486, 0.27691, 0.57439, 1.3679, 3.4866", \
+                        "0.11031, 0.12661, 0.16930, 0.28142, 0.57893, 1.3725, 3.4911", \
+                        "0.12078, 0.13700, 0.17968, 0.29198, 0.58976, 1.3834, 3.5020", \
+                        "0.14026, 0.15646, 0.19906, 0.31153, 0.60959, 1.4034, 3.5221", \
+                        "0.16603, 0.18224, 0.22479, 0.33736, 0.63562, 1.4297, 3.5487", \
+                        "0.19369, 0.20997, 0.25253, 0.36498, 0.66340, 1.4578, 3.5769", \
+                        "0.20668, 0.22372, 0.26679, 0.37917, 0.67758, 1.4722, 3.5916");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079330, 0.084865, 0.098262, 0.13065, 0.21336, 0.43231, 1.0160", \
-                        "0.084517, 0.090057, 0.10346, 0.13585, 0.21856, 0.43752, 1.0212", \
-                        "0.097644, 0.10322, 0.11664, 0.14905, 0.23178, 0.45074, 1.0344", \
-                        "0.12896, 0.13458, 0.14809, 0.18059, 0.26337, 0.48237, 1.0661", \
-                        "0.18758, 0.19368, 0.20805, 0.24158, 0.32460, 0.54354, 1.1272", \
-                        "0.28186, 0.28900, 0.30514, 0.34051, 0.42478, 0.64450, 1.2280", \
-                        "0.43269, 0.44197, 0.46214, 0.50267, 0.58944, 0.80900, 1.3936");
+                    values ("0.080126, 0.085603, 0.098965, 0.13151, 0.21468, 0.43487, 1.0219", \
+                        "0.085490, 0.090975, 0.10433, 0.13688, 0.22005, 0.44022, 1.0273", \
+                        "0.098772, 0.10427, 0.11765, 0.15021, 0.23339, 0.45359, 1.0406", \
+                        "0.13003, 0.13556, 0.14902, 0.18166, 0.26488, 0.48508, 1.0722", \
+                        "0.18786, 0.19382, 0.20805, 0.24171, 0.32518, 0.54537, 1.1324", \
+                        "0.28079, 0.28761, 0.30342, 0.33877, 0.42349, 0.64448, 1.2314", \
+                        "0.43006, 0.43882, 0.45828, 0.49828, 0.58540, 0.80630, 1.3943");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056572, 0.077152, 0.13210, 0.27846, 0.66943, 1.7131, 4.5003", \
-                        "0.056595, 0.077153, 0.13211, 0.27862, 0.66940, 1.7132, 4.5003", \
-                        "0.056548, 0.077176, 0.13211, 0.27849, 0.66944, 1.7132, 4.5003", \
-                        "0.056749, 0.077221, 0.13209, 0.27852, 0.66949, 1.7131, 4.5002", \
-                        "0.057431, 0.077747, 0.13248, 0.27885, 0.66950, 1.7132, 4.5003", \
-                        "0.059479, 0.079159, 0.13297, 0.27916, 0.66971, 1.7133, 4.5004", \
-                        "0.066760, 0.084914, 0.13597, 0.27974, 0.67020, 1.7134, 4.5002");
+                    values ("0.068682, 0.090287, 0.14800, 0.30169, 0.71240, 1.8087, 4.7360", \
+                        "0.068697, 0.090170, 0.14800, 0.30174, 0.71234, 1.8087, 4.7361", \
+                        "0.068703, 0.090238, 0.14797, 0.30182, 0.71241, 1.8087, 4.7362", \
+                        "0.068820, 0.090349, 0.14787, 0.30192, 0.71236, 1.8087, 4.7361", \
+                        "0.069311, 0.090610, 0.14828, 0.30205, 0.71247, 1.8088, 4.7361", \
+                        "0.070758, 0.091631, 0.14866, 0.30223, 0.71251, 1.8087, 4.7362", \
+                        "0.076421, 0.096066, 0.15084, 0.30273, 0.71301, 1.8089, 4.7361");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024461, 0.030055, 0.044585, 0.083480, 0.19015, 0.47831, 1.2482", \
-                        "0.024464, 0.030072, 0.044600, 0.083479, 0.19015, 0.47833, 1.2481", \
-                        "0.024484, 0.030083, 0.044599, 0.083481, 0.19010, 0.47830, 1.2482", \
-                        "0.024724, 0.030348, 0.044756, 0.083549, 0.19015, 0.47830, 1.2482", \
-                        "0.028241, 0.033759, 0.047909, 0.085640, 0.19065, 0.47832, 1.2482", \
-                        "0.036265, 0.041628, 0.055038, 0.090727, 0.19357, 0.47952, 1.2483", \
-                        "0.050280, 0.056672, 0.070654, 0.10363, 0.19893, 0.48139, 1.2499");
+                    values ("0.027903, 0.033455, 0.048016, 0.087291, 0.19526, 0.48771, 1.2695", \
+                        "0.027917, 0.033446, 0.048016, 0.087278, 0.19528, 0.48772, 1.2696", \
+                        "0.027918, 0.033453, 0.048004, 0.087275, 0.19529, 0.48767, 1.2695", \
+                        "0.028139, 0.033659, 0.048169, 0.087328, 0.19531, 0.48762, 1.2695", \
+                        "0.031425, 0.036859, 0.051153, 0.089427, 0.19586, 0.48780, 1.2695", \
+                        "0.038865, 0.044204, 0.057748, 0.094047, 0.19858, 0.48879, 1.2695", \
+                        "0.052313, 0.058354, 0.072083, 0.10565, 0.20331, 0.49050, 1.2711");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isolo_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0093734, 0.010820, 0.014551, 0.024288, 0.050099, 0.11886, 0.30081", \
-                        "0.0092024, 0.010633, 0.014366, 0.024120, 0.049953, 0.11869, 0.30071", \
-                        "0.0089260, 0.010342, 0.014067, 0.023843, 0.049693, 0.11847, 0.30046", \
-                        "0.0086515, 0.010055, 0.013765, 0.023560, 0.049438, 0.11824, 0.30026", \
-                        "0.0085291, 0.0099234, 0.013621, 0.023396, 0.049317, 0.11816, 0.30029", \
-                        "0.0087523, 0.010138, 0.013818, 0.023579, 0.049496, 0.11839, 0.30078", \
-                        "0.0097880, 0.011168, 0.014835, 0.024575, 0.050480, 0.11941, 0.30226");
+                    values ("0.0095774, 0.010979, 0.014668, 0.024374, 0.050168, 0.11885, 0.29977", \
+                        "0.0094352, 0.010835, 0.014525, 0.024236, 0.050034, 0.11872, 0.29965", \
+                        "0.0092011, 0.010595, 0.014284, 0.024013, 0.049831, 0.11853, 0.29948", \
+                        "0.0089757, 0.010362, 0.014045, 0.023784, 0.049631, 0.11835, 0.29936", \
+                        "0.0088907, 0.010272, 0.013944, 0.023683, 0.049554, 0.11832, 0.29947", \
+                        "0.0091351, 0.010510, 0.014172, 0.023896, 0.049774, 0.11859, 0.30009", \
+                        "0.010162, 0.011531, 0.015179, 0.024889, 0.050757, 0.11963, 0.30180");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013002, 0.011664, 0.0080787, -0.0015387, -0.027277, -0.096032, -0.27972", \
-                        "0.012810, 0.011476, 0.0078924, -0.0017285, -0.027473, -0.096235, -0.27991", \
-                        "0.012590, 0.011262, 0.0076922, -0.0019150, -0.027654, -0.096426, -0.28014", \
-                        "0.012379, 0.011061, 0.0075059, -0.0020796, -0.027804, -0.096560, -0.28020", \
-                        "0.012292, 0.010974, 0.0074369, -0.0021219, -0.027805, -0.096533, -0.28018", \
-                        "0.012513, 0.011199, 0.0076602, -0.0018771, -0.027531, -0.096237, -0.27987", \
-                        "0.013534, 0.012206, 0.0086521, -0.00088650, -0.026521, -0.095207, -0.27883");
+                    values ("0.012408, 0.011063, 0.0074599, -0.0021770, -0.027925, -0.096698, -0.28037", \
+                        "0.012279, 0.010934, 0.0073319, -0.0023049, -0.028054, -0.096827, -0.28050", \
+                        "0.012132, 0.010790, 0.0071925, -0.0024395, -0.028186, -0.096958, -0.28063", \
+                        "0.012003, 0.010669, 0.0070858, -0.0025297, -0.028267, -0.097032, -0.28070", \
+                        "0.011986, 0.010655, 0.0070831, -0.0025120, -0.028229, -0.096983, -0.28065", \
+                        "0.012260, 0.010930, 0.0073611, -0.0022222, -0.027920, -0.096664, -0.28032", \
+                        "0.013307, 0.011970, 0.0083915, -0.0011927, -0.026887, -0.095622, -0.27928");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isolo_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.099133, 0.11515, 0.15645, 0.26405, 0.54877, 1.3078, 3.3340", \
-                        "0.10359, 0.11947, 0.16079, 0.26848, 0.55327, 1.3123, 3.3385", \
-                        "0.11399, 0.12977, 0.17100, 0.27889, 0.56399, 1.3231, 3.3494", \
-                        "0.13414, 0.14989, 0.19097, 0.29901, 0.58446, 1.3439, 3.3703", \
-                        "0.16116, 0.17679, 0.21787, 0.32596, 0.61165, 1.3715, 3.3982", \
-                        "0.19067, 0.20646, 0.24747, 0.35543, 0.64137, 1.4015, 3.4285", \
-                        "0.20634, 0.22337, 0.26523, 0.37298, 0.65876, 1.4193, 3.4465");
+                    values ("0.10586, 0.12213, 0.16486, 0.27691, 0.57439, 1.3679, 3.4866", \
+                        "0.11031, 0.12661, 0.16930, 0.28142, 0.57893, 1.3725, 3.4911", \
+                        "0.12078, 0.13700, 0.17968, 0.29198, 0.58976, 1.3834, 3.5020", \
+                        "0.14026, 0.15646, 0.19906, 0.31153, 0.60959, 1.4034, 3.5221", \
+                        "0.16603, 0.18224, 0.22479, 0.33736, 0.63562, 1.4297, 3.5487", \
+                        "0.19369, 0.20997, 0.25253, 0.36498, 0.66340, 1.4578, 3.5769", \
+                        "0.20668, 0.22372, 0.26679, 0.37917, 0.67758, 1.4722, 3.5916");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079330, 0.084865, 0.098262, 0.13065, 0.21336, 0.43231, 1.0160", \
-                        "0.084517, 0.090057, 0.10346, 0.13585, 0.21856, 0.43752, 1.0212", \
-                        "0.097644, 0.10322, 0.11664, 0.14905, 0.23178, 0.45074, 1.0344", \
-                        "0.12896, 0.13458, 0.14809, 0.18059, 0.26337, 0.48237, 1.0661", \
-                        "0.18758, 0.19368, 0.20805, 0.24158, 0.32460, 0.54354, 1.1272", \
-                        "0.28186, 0.28900, 0.30514, 0.34051, 0.42478, 0.64450, 1.2280", \
-                        "0.43269, 0.44197, 0.46214, 0.50267, 0.58944, 0.80900, 1.3936");
+                    values ("0.080126, 0.085603, 0.098965, 0.13151, 0.21468, 0.43487, 1.0219", \
+                        "0.085490, 0.090975, 0.10433, 0.13688, 0.22005, 0.44022, 1.0273", \
+                        "0.098772, 0.10427, 0.11765, 0.15021, 0.23339, 0.45359, 1.0406", \
+                        "0.13003, 0.13556, 0.14902, 0.18166, 0.26488, 0.48508, 1.0722", \
+                        "0.18786, 0.19382, 0.20805, 0.24171, 0.32518, 0.54537, 1.1324", \
+                        "0.28079, 0.28761, 0.30342, 0.33877, 0.42349, 0.64448, 1.2314", \
+                        "0.43006, 0.43882, 0.45828, 0.49828, 0.58540, 0.80630, 1.3943");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056572, 0.077152, 0.13210, 0.27846, 0.66943, 1.7131, 4.5003", \
-                        "0.056595, 0.077153, 0.13211, 0.27862, 0.66940, 1.7132, 4.5003", \
-                        "0.056548, 0.077176, 0.13211, 0.27849, 0.66944, 1.7132, 4.5003", \
-                        "0.056749, 0.077221, 0.13209, 0.27852, 0.66949, 1.7131, 4.5002", \
-                        "0.057431, 0.077747, 0.13248, 0.27885, 0.66950, 1.7132, 4.5003", \
-                        "0.059479, 0.079159, 0.13297, 0.27916, 0.66971, 1.7133, 4.5004", \
-                        "0.066760, 0.084914, 0.13597, 0.27974, 0.67020, 1.7134, 4.5002");
+                    values ("0.068682, 0.090287, 0.14800, 0.30169, 0.71240, 1.8087, 4.7360", \
+                        "0.068697, 0.090170, 0.14800, 0.30174, 0.71234, 1.8087, 4.7361", \
+                        "0.068703, 0.090238, 0.14797, 0.30182, 0.71241, 1.8087, 4.7362", \
+                        "0.068820, 0.090349, 0.14787, 0.30192, 0.71236, 1.8087, 4.7361", \
+                        "0.069311, 0.090610, 0.14828, 0.30205, 0.71247, 1.8088, 4.7361", \
+                        "0.070758, 0.091631, 0.14866, 0.30223, 0.71251, 1.8087, 4.7362", \
+                        "0.076421, 0.096066, 0.15084, 0.30273, 0.71301, 1.8089, 4.7361");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024461, 0.030055, 0.044585, 0.083480, 0.19015, 0.47831, 1.2482", \
-                        "0.024464, 0.030072, 0.044600, 0.083479, 0.19015, 0.47833, 1.2481", \
-                        "0.024484, 0.030083, 0.044599, 0.083481, 0.19010, 0.47830, 1.2482", \
-                        "0.024724, 0.030348, 0.044756, 0.083549, 0.19015, 0.47830, 1.2482", \
-                        "0.028241, 0.033759, 0.047909, 0.085640, 0.19065, 0.47832, 1.2482", \
-                        "0.036265, 0.041628, 0.055038, 0.090727, 0.19357, 0.47952, 1.2483", \
-                        "0.050280, 0.056672, 0.070654, 0.10363, 0.19893, 0.48139, 1.2499");
+                    values ("0.027903, 0.033455, 0.048016, 0.087291, 0.19526, 0.48771, 1.2695", \
+                        "0.027917, 0.033446, 0.048016, 0.087278, 0.19528, 0.48772, 1.2696", \
+                        "0.027918, 0.033453, 0.048004, 0.087275, 0.19529, 0.48767, 1.2695", \
+                        "0.028139, 0.033659, 0.048169, 0.087328, 0.19531, 0.48762, 1.2695", \
+                        "0.031425, 0.036859, 0.051153, 0.089427, 0.19586, 0.48780, 1.2695", \
+                        "0.038865, 0.044204, 0.057748, 0.094047, 0.19858, 0.48879, 1.2695", \
+                        "0.052313, 0.058354, 0.072083, 0.10565, 0.20331, 0.49050, 1.2711");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isolo_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051317, 0.067076, 0.10806, 0.21531, 0.49993, 1.2589, 3.2852", \
-                        "0.054834, 0.070727, 0.11208, 0.21990, 0.50492, 1.2641, 3.2904", \
-                        "0.066173, 0.081879, 0.12300, 0.23120, 0.51680, 1.2764, 3.3029", \
-                        "0.094977, 0.11052, 0.15101, 0.25885, 0.54487, 1.3050, 3.3319", \
-                        "0.14402, 0.16803, 0.21811, 0.32569, 0.61102, 1.3715, 3.3989", \
-                        "0.22218, 0.25866, 0.33543, 0.47954, 0.76695, 1.5262, 3.5537", \
-                        "0.35354, 0.40691, 0.52207, 0.74226, 1.1257, 1.8874, 3.9125");
+                    values ("0.060198, 0.076533, 0.11916, 0.23125, 0.52881, 1.3224, 3.4410", \
+                        "0.063785, 0.080282, 0.12327, 0.23585, 0.53376, 1.3275, 3.4462", \
+                        "0.074768, 0.091094, 0.13417, 0.24711, 0.54561, 1.3397, 3.4586", \
+                        "0.10374, 0.11941, 0.16186, 0.27460, 0.57354, 1.3682, 3.4875", \
+                        "0.15720, 0.17997, 0.22924, 0.34099, 0.63933, 1.4344, 3.5541", \
+                        "0.24165, 0.27642, 0.35140, 0.49569, 0.79437, 1.5883, 3.7081", \
+                        "0.38157, 0.43277, 0.54547, 0.76529, 1.1537, 1.9474, 4.0649");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019489, 0.024003, 0.035740, 0.066556, 0.14848, 0.36700, 0.95029", \
-                        "0.024144, 0.028736, 0.040583, 0.071538, 0.15355, 0.37204, 0.95545", \
-                        "0.033487, 0.039359, 0.051759, 0.082813, 0.16492, 0.38352, 0.96692", \
-                        "0.045330, 0.054586, 0.073644, 0.10902, 0.19118, 0.40972, 0.99311", \
-                        "0.057044, 0.071670, 0.10187, 0.15724, 0.25206, 0.47031, 1.0536", \
-                        "0.060883, 0.083856, 0.13145, 0.21864, 0.36593, 0.61139, 1.1936", \
-                        "0.033641, 0.069747, 0.14444, 0.28180, 0.51351, 0.88889, 1.5187");
+                    values ("0.021782, 0.026319, 0.038121, 0.069134, 0.15156, 0.37124, 0.95795", \
+                        "0.026474, 0.031094, 0.043008, 0.074104, 0.15661, 0.37639, 0.96307", \
+                        "0.036544, 0.042021, 0.054178, 0.085426, 0.16797, 0.38775, 0.97457", \
+                        "0.049955, 0.058622, 0.076870, 0.11162, 0.19422, 0.41405, 1.0007", \
+                        "0.064302, 0.077862, 0.10669, 0.16076, 0.25506, 0.47458, 1.0611", \
+                        "0.071698, 0.093119, 0.13869, 0.22389, 0.36988, 0.61544, 1.2009", \
+                        "0.050119, 0.083746, 0.15514, 0.28942, 0.51921, 0.89398, 1.5257");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056268, 0.076997, 0.13205, 0.27862, 0.66941, 1.7132, 4.5003", \
-                        "0.056149, 0.076928, 0.13205, 0.27862, 0.66948, 1.7132, 4.5003", \
-                        "0.055606, 0.076699, 0.13202, 0.27849, 0.66945, 1.7132, 4.5003", \
-                        "0.064891, 0.081799, 0.13212, 0.27863, 0.66940, 1.7132, 4.5002", \
-                        "0.093588, 0.11229, 0.15322, 0.28175, 0.66936, 1.7132, 4.5004", \
-                        "0.14279, 0.16825, 0.22326, 0.33502, 0.67584, 1.7131, 4.5004", \
-                        "0.22120, 0.26070, 0.34312, 0.49730, 0.79433, 1.7210, 4.5004");
+                    values ("0.068420, 0.090103, 0.14788, 0.30178, 0.71230, 1.8087, 4.7362", \
+                        "0.068320, 0.090124, 0.14791, 0.30170, 0.71242, 1.8087, 4.7362", \
+                        "0.067802, 0.089854, 0.14797, 0.30190, 0.71244, 1.8087, 4.7362", \
+                        "0.074567, 0.093246, 0.14757, 0.30192, 0.71246, 1.8086, 4.7362", \
+                        "0.10436, 0.12267, 0.16598, 0.30399, 0.71246, 1.8087, 4.7362", \
+                        "0.15664, 0.18143, 0.23632, 0.35323, 0.71704, 1.8088, 4.7362", \
+                        "0.24187, 0.27937, 0.36043, 0.51620, 0.82877, 1.8140, 4.7361");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013859, 0.019527, 0.034646, 0.075024, 0.18297, 0.47118, 1.2407", \
-                        "0.014075, 0.019510, 0.034626, 0.075028, 0.18296, 0.47126, 1.2409", \
-                        "0.019549, 0.023596, 0.036199, 0.075058, 0.18298, 0.47120, 1.2408", \
-                        "0.032095, 0.037898, 0.050294, 0.081091, 0.18300, 0.47123, 1.2409", \
-                        "0.054478, 0.063286, 0.081450, 0.11646, 0.19807, 0.47124, 1.2410", \
-                        "0.094345, 0.10795, 0.13600, 0.18836, 0.28088, 0.50086, 1.2410", \
-                        "0.16567, 0.18732, 0.23163, 0.31210, 0.45008, 0.68680, 1.2918");
+                    values ("0.016598, 0.022342, 0.037705, 0.078745, 0.18832, 0.48100, 1.2621", \
+                        "0.016621, 0.022300, 0.037679, 0.078735, 0.18826, 0.48083, 1.2624", \
+                        "0.021434, 0.025761, 0.038880, 0.078724, 0.18829, 0.48101, 1.2625", \
+                        "0.034871, 0.040302, 0.052579, 0.084371, 0.18832, 0.48082, 1.2625", \
+                        "0.058738, 0.066903, 0.084275, 0.11938, 0.20297, 0.48103, 1.2623", \
+                        "0.10096, 0.11359, 0.14039, 0.19164, 0.28448, 0.51007, 1.2623", \
+                        "0.17646, 0.19629, 0.23830, 0.31698, 0.45441, 0.69381, 1.3121");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isolo_1__tt_027C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0074724, 0.0088927, 0.012598, 0.022314, 0.048119, 0.11687, 0.29887", \
-                        "0.0073237, 0.0087375, 0.012474, 0.022241, 0.048086, 0.11686, 0.29887", \
-                        "0.0071734, 0.0085927, 0.012312, 0.022125, 0.048033, 0.11686, 0.29887", \
-                        "0.0071211, 0.0085016, 0.012182, 0.021959, 0.047900, 0.11677, 0.29889", \
-                        "0.0071863, 0.0085382, 0.012165, 0.021859, 0.047757, 0.11668, 0.29888", \
-                        "0.0075282, 0.0088387, 0.012383, 0.021955, 0.047717, 0.11657, 0.29893", \
-                        "0.0085555, 0.0097884, 0.013202, 0.022573, 0.048056, 0.11667, 0.29915");
+                    values ("0.0086206, 0.010028, 0.013715, 0.023418, 0.049215, 0.11791, 0.29889", \
+                        "0.0084658, 0.0098844, 0.013605, 0.023353, 0.049185, 0.11790, 0.29889", \
+                        "0.0083242, 0.0097302, 0.013451, 0.023239, 0.049124, 0.11787, 0.29890", \
+                        "0.0082571, 0.0096376, 0.013316, 0.023091, 0.049017, 0.11782, 0.29892", \
+                        "0.0083114, 0.0096617, 0.013288, 0.022988, 0.048882, 0.11774, 0.29896", \
+                        "0.0086327, 0.0099434, 0.013496, 0.023073, 0.048840, 0.11765, 0.29909", \
+                        "0.0096153, 0.010861, 0.014290, 0.023674, 0.049169, 0.11776, 0.29945");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("-0.00083675, -0.0021304, -0.0056825, -0.015291, -0.041034, -0.10981, -0.29344", \
-                        "-0.00094793, -0.0021986, -0.0057114, -0.015273, -0.041014, -0.10981, -0.29353", \
-                        "-0.0011454, -0.0023875, -0.0058309, -0.015323, -0.040981, -0.10974, -0.29332", \
-                        "-0.0013648, -0.0026121, -0.0060454, -0.015455, -0.041058, -0.10975, -0.29342", \
-                        "-0.0014387, -0.0027515, -0.0062497, -0.015666, -0.041175, -0.10981, -0.29344", \
-                        "-0.0011746, -0.0025636, -0.0061944, -0.015774, -0.041326, -0.10990, -0.29348", \
-                        "-0.00010780, -0.0016088, -0.0054550, -0.015357, -0.041223, -0.10992, -0.29350");
+                    values ("-0.00086391, -0.0021760, -0.0057414, -0.015354, -0.041100, -0.10988, -0.29358", \
+                        "-0.00095314, -0.0022363, -0.0057595, -0.015333, -0.041055, -0.10983, -0.29352", \
+                        "-0.0011304, -0.0023895, -0.0058586, -0.015370, -0.041048, -0.10980, -0.29349", \
+                        "-0.0013471, -0.0026102, -0.0060529, -0.015490, -0.041098, -0.10981, -0.29348", \
+                        "-0.0014571, -0.0027659, -0.0062600, -0.015686, -0.041213, -0.10986, -0.29349", \
+                        "-0.0012287, -0.0026069, -0.0062319, -0.015799, -0.041355, -0.10994, -0.29352", \
+                        "-0.00022160, -0.0017035, -0.0055279, -0.015406, -0.041258, -0.10996, -0.29354");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isolo_1__tt_027C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051317, 0.067076, 0.10806, 0.21531, 0.49993, 1.2589, 3.2852", \
-                        "0.054834, 0.070727, 0.11208, 0.21990, 0.50492, 1.2641, 3.2904", \
-                        "0.066173, 0.081879, 0.12300, 0.23120, 0.51680, 1.2764, 3.3029", \
-                        "0.094977, 0.11052, 0.15101, 0.25885, 0.54487, 1.3050, 3.3319", \
-                        "0.14402, 0.16803, 0.21811, 0.32569, 0.61102, 1.3715, 3.3989", \
-                        "0.22218, 0.25866, 0.33543, 0.47954, 0.76695, 1.5262, 3.5537", \
-                        "0.35354, 0.40691, 0.52207, 0.74226, 1.1257, 1.8874, 3.9125");
+                    values ("0.060198, 0.076533, 0.11916, 0.23125, 0.52881, 1.3224, 3.4410", \
+                        "0.063785, 0.080282, 0.12327, 0.23585, 0.53376, 1.3275, 3.4462", \
+                        "0.074768, 0.091094, 0.13417, 0.24711, 0.54561, 1.3397, 3.4586", \
+                        "0.10374, 0.11941, 0.16186, 0.27460, 0.57354, 1.3682, 3.4875", \
+                        "0.15720, 0.17997, 0.22924, 0.34099, 0.63933, 1.4344, 3.5541", \
+                        "0.24165, 0.27642, 0.35140, 0.49569, 0.79437, 1.5883, 3.7081", \
+                        "0.38157, 0.43277, 0.54547, 0.76529, 1.1537, 1.9474, 4.0649");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019489, 0.024003, 0.035740, 0.066556, 0.14848, 0.36700, 0.95029", \
-                        "0.024144, 0.028736, 0.040583, 0.071538, 0.15355, 0.37204, 0.95545", \
-                        "0.033487, 0.039359, 0.051759, 0.082813, 0.16492, 0.38352, 0.96692", \
-                        "0.045330, 0.054586, 0.073644, 0.10902, 0.19118, 0.40972, 0.99311", \
-                        "0.057044, 0.071670, 0.10187, 0.15724, 0.25206, 0.47031, 1.0536", \
-                        "0.060883, 0.083856, 0.13145, 0.21864, 0.36593, 0.61139, 1.1936", \
-                        "0.033641, 0.069747, 0.14444, 0.28180, 0.51351, 0.88889, 1.5187");
+                    values ("0.021782, 0.026319, 0.038121, 0.069134, 0.15156, 0.37124, 0.95795", \
+                        "0.026474, 0.031094, 0.043008, 0.074104, 0.15661, 0.37639, 0.96307", \
+                        "0.036544, 0.042021, 0.054178, 0.085426, 0.16797, 0.38775, 0.97457", \
+                        "0.049955, 0.058622, 0.076870, 0.11162, 0.19422, 0.41405, 1.0007", \
+                        "0.064302, 0.077862, 0.10669, 0.16076, 0.25506, 0.47458, 1.0611", \
+                        "0.071698, 0.093119, 0.13869, 0.22389, 0.36988, 0.61544, 1.2009", \
+                        "0.050119, 0.083746, 0.15514, 0.28942, 0.51921, 0.89398, 1.5257");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056268, 0.076997, 0.13205, 0.27862, 0.66941, 1.7132, 4.5003", \
-                        "0.056149, 0.076928, 0.13205, 0.27862, 0.66948, 1.7132, 4.5003", \
-                        "0.055606, 0.076699, 0.13202, 0.27849, 0.66945, 1.7132, 4.5003", \
-                        "0.064891, 0.081799, 0.13212, 0.27863, 0.66940, 1.7132, 4.5002", \
-                        "0.093588, 0.11229, 0.15322, 0.28175, 0.66936, 1.7132, 4.5004", \
-                        "0.14279, 0.16825, 0.22326, 0.33502, 0.67584, 1.7131, 4.5004", \
-                        "0.22120, 0.26070, 0.34312, 0.49730, 0.79433, 1.7210, 4.5004");
+                    values ("0.068420, 0.090103, 0.14788, 0.30178, 0.71230, 1.8087, 4.7362", \
+                        "0.068320, 0.090124, 0.14791, 0.30170, 0.71242, 1.8087, 4.7362", \
+                        "0.067802, 0.089854, 0.14797, 0.30190, 0.71244, 1.8087, 4.7362", \
+                        "0.074567, 0.093246, 0.14757, 0.30192, 0.71246, 1.8086, 4.7362", \
+                        "0.10436, 0.12267, 0.16598, 0.30399, 0.71246, 1.8087, 4.7362", \
+                        "0.15664, 0.18143, 0.23632, 0.35323, 0.71704, 1.8088, 4.7362", \
+                        "0.24187, 0.27937, 0.36043, 0.51620, 0.82877, 1.8140, 4.7361");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013859, 0.019527, 0.034646, 0.075024, 0.18297, 0.47118, 1.2407", \
-                        "0.014075, 0.019510, 0.034626, 0.075028, 0.18296, 0.47126, 1.2409", \
-                        "0.019549, 0.023596, 0.036199, 0.075058, 0.18298, 0.47120, 1.2408", \
-                        "0.032095, 0.037898, 0.050294, 0.081091, 0.18300, 0.47123, 1.2409", \
-                        "0.054478, 0.063286, 0.081450, 0.11646, 0.19807, 0.47124, 1.2410", \
-                        "0.094345, 0.10795, 0.13600, 0.18836, 0.28088, 0.50086, 1.2410", \
-                        "0.16567, 0.18732, 0.23163, 0.31210, 0.45008, 0.68680, 1.2918");
+                    values ("0.016598, 0.022342, 0.037705, 0.078745, 0.18832, 0.48100, 1.2621", \
+                        "0.016621, 0.022300, 0.037679, 0.078735, 0.18826, 0.48083, 1.2624", \
+                        "0.021434, 0.025761, 0.038880, 0.078724, 0.18829, 0.48101, 1.2625", \
+                        "0.034871, 0.040302, 0.052579, 0.084371, 0.18832, 0.48082, 1.2625", \
+                        "0.058738, 0.066903, 0.084275, 0.11938, 0.20297, 0.48103, 1.2623", \
+                        "0.10096, 0.11359, 0.14039, 0.19164, 0.28448, 0.51007, 1.2623", \
+                        "0.17646, 0.19629, 0.23830, 0.31698, 0.45441, 0.69381, 1.3121");
                 }
             }
         }

@@ -92,9 +92,9 @@ library ("gatelabs__isolo_1__tt_125C_1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0020655;
-            rise_capacitance : 0.0020664;
-            fall_capacitance : 0.0020646;
+            capacitance : 0.0020187;
+            rise_capacitance : 0.0020185;
+            fall_capacitance : 0.0020190;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isolo_1__tt_125C_1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0019664;
-            rise_capacitance : 0.0019658;
-            fall_capacitance : 0.0019671;
+            capacitance : 0.0020779;
+            rise_capacitance : 0.0020779;
+            fall_capacitance : 0.0020779;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isolo_1__tt_125C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.062454;
+            max_capacitance : 0.057104;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isolo_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097378, 0.11155, 0.14820, 0.24350, 0.49530, 1.1665, 2.9581", \
-                        "0.10129, 0.11545, 0.15211, 0.24743, 0.49934, 1.1705, 2.9622", \
-                        "0.11101, 0.12500, 0.16159, 0.25706, 0.50920, 1.1805, 2.9722", \
-                        "0.12947, 0.14349, 0.17991, 0.27556, 0.52804, 1.1996, 2.9914", \
-                        "0.15329, 0.16740, 0.20393, 0.29969, 0.55236, 1.2242, 3.0162", \
-                        "0.18031, 0.19491, 0.23174, 0.32743, 0.58043, 1.2525, 3.0448", \
-                        "0.20135, 0.21790, 0.25701, 0.35352, 0.60680, 1.2794, 3.0719");
+                    values ("0.10314, 0.11764, 0.15549, 0.25469, 0.51793, 1.2197, 3.0935", \
+                        "0.10710, 0.12162, 0.15951, 0.25880, 0.52202, 1.2239, 3.0976", \
+                        "0.11688, 0.13132, 0.16913, 0.26855, 0.53198, 1.2339, 3.1077", \
+                        "0.13468, 0.14918, 0.18693, 0.28654, 0.55014, 1.2523, 3.1261", \
+                        "0.15751, 0.17201, 0.20987, 0.30955, 0.57340, 1.2758, 3.1497", \
+                        "0.18292, 0.19776, 0.23581, 0.33549, 0.59962, 1.3022, 3.1764", \
+                        "0.20131, 0.21755, 0.25727, 0.35781, 0.62233, 1.3252, 3.1997");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079359, 0.085383, 0.10011, 0.13617, 0.22898, 0.47493, 1.1307", \
-                        "0.083737, 0.089804, 0.10454, 0.14060, 0.23341, 0.47936, 1.1351", \
-                        "0.095088, 0.10116, 0.11592, 0.15203, 0.24487, 0.49085, 1.1467", \
-                        "0.12090, 0.12706, 0.14197, 0.17822, 0.27111, 0.51709, 1.1729", \
-                        "0.16216, 0.16885, 0.18476, 0.22223, 0.31562, 0.56154, 1.2173", \
-                        "0.22252, 0.23015, 0.24762, 0.28683, 0.38126, 0.62821, 1.2837", \
-                        "0.31608, 0.32537, 0.34621, 0.38979, 0.48694, 0.73406, 1.3909");
+                    values ("0.080367, 0.086336, 0.10101, 0.13724, 0.23053, 0.47778, 1.1370", \
+                        "0.084892, 0.090882, 0.10557, 0.14180, 0.23509, 0.48232, 1.1416", \
+                        "0.096354, 0.10235, 0.11707, 0.15332, 0.24664, 0.49391, 1.1531", \
+                        "0.12203, 0.12808, 0.14293, 0.17929, 0.27262, 0.51984, 1.1791", \
+                        "0.16261, 0.16915, 0.18492, 0.22242, 0.31628, 0.56348, 1.2227", \
+                        "0.22251, 0.22982, 0.24698, 0.28605, 0.38086, 0.62908, 1.2881", \
+                        "0.31660, 0.32546, 0.34565, 0.38876, 0.48619, 0.73455, 1.3948");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054736, 0.073321, 0.12349, 0.25705, 0.61398, 1.5673, 4.1128", \
-                        "0.054831, 0.073337, 0.12349, 0.25706, 0.61410, 1.5673, 4.1128", \
-                        "0.054731, 0.073306, 0.12349, 0.25701, 0.61410, 1.5672, 4.1127", \
-                        "0.055212, 0.073680, 0.12346, 0.25719, 0.61401, 1.5673, 4.1126", \
-                        "0.056547, 0.074662, 0.12417, 0.25732, 0.61414, 1.5672, 4.1128", \
-                        "0.060312, 0.077549, 0.12552, 0.25804, 0.61441, 1.5674, 4.1128", \
-                        "0.071756, 0.087422, 0.13187, 0.26044, 0.61548, 1.5679, 4.1128");
+                    values ("0.066020, 0.085690, 0.13826, 0.27921, 0.65504, 1.6587, 4.3387", \
+                        "0.066164, 0.085630, 0.13829, 0.27918, 0.65504, 1.6586, 4.3386", \
+                        "0.066053, 0.085801, 0.13824, 0.27922, 0.65505, 1.6586, 4.3388", \
+                        "0.066471, 0.085920, 0.13842, 0.27906, 0.65506, 1.6586, 4.3387", \
+                        "0.067412, 0.086532, 0.13900, 0.27940, 0.65508, 1.6587, 4.3387", \
+                        "0.070406, 0.088940, 0.13995, 0.27965, 0.65520, 1.6587, 4.3388", \
+                        "0.079698, 0.096792, 0.14507, 0.28196, 0.65630, 1.6591, 4.3388");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028583, 0.034939, 0.051595, 0.096427, 0.21888, 0.54854, 1.4289", \
-                        "0.028600, 0.034950, 0.051590, 0.096410, 0.21896, 0.54869, 1.4292", \
-                        "0.028639, 0.034983, 0.051613, 0.096433, 0.21887, 0.54859, 1.4289", \
-                        "0.029452, 0.035699, 0.052092, 0.096617, 0.21896, 0.54877, 1.4289", \
-                        "0.033820, 0.039968, 0.056097, 0.099525, 0.21984, 0.54879, 1.4295", \
-                        "0.041423, 0.047633, 0.063008, 0.10436, 0.22272, 0.55034, 1.4294", \
-                        "0.054522, 0.061462, 0.077180, 0.11615, 0.22825, 0.55237, 1.4316");
+                    values ("0.032602, 0.038887, 0.055579, 0.10090, 0.22510, 0.55984, 1.4546", \
+                        "0.032577, 0.038899, 0.055586, 0.10089, 0.22510, 0.56007, 1.4546", \
+                        "0.032599, 0.038909, 0.055592, 0.10086, 0.22510, 0.55983, 1.4546", \
+                        "0.033384, 0.039572, 0.056058, 0.10098, 0.22513, 0.56008, 1.4546", \
+                        "0.037439, 0.043581, 0.059751, 0.10381, 0.22607, 0.55975, 1.4546", \
+                        "0.044518, 0.050574, 0.066129, 0.10824, 0.22862, 0.56158, 1.4543", \
+                        "0.057256, 0.063718, 0.079324, 0.11924, 0.23382, 0.56322, 1.4562");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isolo_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0098155, 0.011220, 0.014995, 0.024657, 0.050567, 0.11934, 0.30179", \
-                        "0.0096199, 0.011055, 0.014791, 0.024550, 0.050369, 0.11915, 0.30160", \
-                        "0.0093663, 0.010786, 0.014515, 0.024301, 0.050138, 0.11892, 0.30141", \
-                        "0.0092099, 0.010622, 0.014343, 0.024121, 0.050003, 0.11884, 0.30133", \
-                        "0.0095242, 0.010924, 0.014631, 0.024412, 0.050338, 0.11919, 0.30178", \
-                        "0.011052, 0.012445, 0.016139, 0.025907, 0.051833, 0.12075, 0.30353", \
-                        "0.015576, 0.016961, 0.020636, 0.030387, 0.056297, 0.12524, 0.30837");
+                    values ("0.010049, 0.011453, 0.015143, 0.024854, 0.050655, 0.11937, 0.30104", \
+                        "0.0098886, 0.011290, 0.014981, 0.024696, 0.050497, 0.11922, 0.30089", \
+                        "0.0096761, 0.011073, 0.014763, 0.024492, 0.050312, 0.11904, 0.30073", \
+                        "0.0095662, 0.010957, 0.014654, 0.024390, 0.050236, 0.11899, 0.30072", \
+                        "0.0099131, 0.011298, 0.014976, 0.024717, 0.050595, 0.11939, 0.30123", \
+                        "0.011398, 0.012777, 0.016444, 0.026175, 0.052053, 0.12091, 0.30301", \
+                        "0.015781, 0.017134, 0.020743, 0.030408, 0.056252, 0.12513, 0.30774");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013660, 0.012324, 0.0087456, -0.00086393, -0.026597, -0.095357, -0.27904", \
-                        "0.013465, 0.012134, 0.0085577, -0.0010538, -0.026784, -0.095542, -0.27922", \
-                        "0.013251, 0.011936, 0.0083464, -0.0012293, -0.026954, -0.095715, -0.27933", \
-                        "0.013186, 0.011874, 0.0083206, -0.0012531, -0.026956, -0.095720, -0.27934", \
-                        "0.013596, 0.012278, 0.0087309, -0.00082092, -0.026493, -0.095215, -0.27886", \
-                        "0.015213, 0.013887, 0.010323, 0.00076455, -0.024899, -0.093612, -0.27724", \
-                        "0.019821, 0.018459, 0.014846, 0.0052439, -0.020429, -0.089134, -0.27277");
+                    values ("0.013047, 0.011702, 0.0081015, -0.0015325, -0.027278, -0.096048, -0.27972", \
+                        "0.012913, 0.011569, 0.0079693, -0.0016639, -0.027410, -0.096177, -0.27985", \
+                        "0.012783, 0.011444, 0.0078520, -0.0017743, -0.027517, -0.096281, -0.27996", \
+                        "0.012800, 0.011465, 0.0078835, -0.0017288, -0.027459, -0.096221, -0.27989", \
+                        "0.013270, 0.011934, 0.0083534, -0.0012491, -0.026959, -0.095713, -0.27938", \
+                        "0.014917, 0.013570, 0.0099767, 0.00036261, -0.025362, -0.094117, -0.27778", \
+                        "0.019484, 0.018114, 0.014482, 0.0048257, -0.020935, -0.089721, -0.27340");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isolo_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097378, 0.11155, 0.14820, 0.24350, 0.49530, 1.1665, 2.9581", \
-                        "0.10129, 0.11545, 0.15211, 0.24743, 0.49934, 1.1705, 2.9622", \
-                        "0.11101, 0.12500, 0.16159, 0.25706, 0.50920, 1.1805, 2.9722", \
-                        "0.12947, 0.14349, 0.17991, 0.27556, 0.52804, 1.1996, 2.9914", \
-                        "0.15329, 0.16740, 0.20393, 0.29969, 0.55236, 1.2242, 3.0162", \
-                        "0.18031, 0.19491, 0.23174, 0.32743, 0.58043, 1.2525, 3.0448", \
-                        "0.20135, 0.21790, 0.25701, 0.35352, 0.60680, 1.2794, 3.0719");
+                    values ("0.10314, 0.11764, 0.15549, 0.25469, 0.51793, 1.2197, 3.0935", \
+                        "0.10710, 0.12162, 0.15951, 0.25880, 0.52202, 1.2239, 3.0976", \
+                        "0.11688, 0.13132, 0.16913, 0.26855, 0.53198, 1.2339, 3.1077", \
+                        "0.13468, 0.14918, 0.18693, 0.28654, 0.55014, 1.2523, 3.1261", \
+                        "0.15751, 0.17201, 0.20987, 0.30955, 0.57340, 1.2758, 3.1497", \
+                        "0.18292, 0.19776, 0.23581, 0.33549, 0.59962, 1.3022, 3.1764", \
+                        "0.20131, 0.21755, 0.25727, 0.35781, 0.62233, 1.3252, 3.1997");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079359, 0.085383, 0.10011, 0.13617, 0.22898, 0.47493, 1.1307", \
-                        "0.083737, 0.089804, 0.10454, 0.14060, 0.23341, 0.47936, 1.1351", \
-                        "0.095088, 0.10116, 0.11592, 0.15203, 0.24487, 0.49085, 1.1467", \
-                        "0.12090, 0.12706, 0.14197, 0.17822, 0.27111, 0.51709, 1.1729", \
-                        "0.16216, 0.16885, 0.18476, 0.22223, 0.31562, 0.56154, 1.2173", \
-                        "0.22252, 0.23015, 0.24762, 0.28683, 0.38126, 0.62821, 1.2837", \
-                        "0.31608, 0.32537, 0.34621, 0.38979, 0.48694, 0.73406, 1.3909");
+                    values ("0.080367, 0.086336, 0.10101, 0.13724, 0.23053, 0.47778, 1.1370", \
+                        "0.084892, 0.090882, 0.10557, 0.14180, 0.23509, 0.48232, 1.1416", \
+                        "0.096354, 0.10235, 0.11707, 0.15332, 0.24664, 0.49391, 1.1531", \
+                        "0.12203, 0.12808, 0.14293, 0.17929, 0.27262, 0.51984, 1.1791", \
+                        "0.16261, 0.16915, 0.18492, 0.22242, 0.31628, 0.56348, 1.2227", \
+                        "0.22251, 0.22982, 0.24698, 0.28605, 0.38086, 0.62908, 1.2881", \
+                        "0.31660, 0.32546, 0.34565, 0.38876, 0.48619, 0.73455, 1.3948");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054736, 0.073321, 0.12349, 0.25705, 0.61398, 1.5673, 4.1128", \
-                        "0.054831, 0.073337, 0.12349, 0.25706, 0.61410, 1.5673, 4.1128", \
-                        "0.054731, 0.073306, 0.12349, 0.25701, 0.61410, 1.5672, 4.1127", \
-                        "0.055212, 0.073680, 0.12346, 0.25719, 0.61401, 1.5673, 4.1126", \
-                        "0.056547, 0.074662, 0.12417, 0.25732, 0.61414, 1.5672, 4.1128", \
-                        "0.060312, 0.077549, 0.12552, 0.25804, 0.61441, 1.5674, 4.1128", \
-                        "0.071756, 0.087422, 0.13187, 0.26044, 0.61548, 1.5679, 4.1128");
+                    values ("0.066020, 0.085690, 0.13826, 0.27921, 0.65504, 1.6587, 4.3387", \
+                        "0.066164, 0.085630, 0.13829, 0.27918, 0.65504, 1.6586, 4.3386", \
+                        "0.066053, 0.085801, 0.13824, 0.27922, 0.65505, 1.6586, 4.3388", \
+                        "0.066471, 0.085920, 0.13842, 0.27906, 0.65506, 1.6586, 4.3387", \
+                        "0.067412, 0.086532, 0.13900, 0.27940, 0.65508, 1.6587, 4.3387", \
+                        "0.070406, 0.088940, 0.13995, 0.27965, 0.65520, 1.6587, 4.3388", \
+                        "0.079698, 0.096792, 0.14507, 0.28196, 0.65630, 1.6591, 4.3388");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028583, 0.034939, 0.051595, 0.096427, 0.21888, 0.54854, 1.4289", \
-                        "0.028600, 0.034950, 0.051590, 0.096410, 0.21896, 0.54869, 1.4292", \
-                        "0.028639, 0.034983, 0.051613, 0.096433, 0.21887, 0.54859, 1.4289", \
-                        "0.029452, 0.035699, 0.052092, 0.096617, 0.21896, 0.54877, 1.4289", \
-                        "0.033820, 0.039968, 0.056097, 0.099525, 0.21984, 0.54879, 1.4295", \
-                        "0.041423, 0.047633, 0.063008, 0.10436, 0.22272, 0.55034, 1.4294", \
-                        "0.054522, 0.061462, 0.077180, 0.11615, 0.22825, 0.55237, 1.4316");
+                    values ("0.032602, 0.038887, 0.055579, 0.10090, 0.22510, 0.55984, 1.4546", \
+                        "0.032577, 0.038899, 0.055586, 0.10089, 0.22510, 0.56007, 1.4546", \
+                        "0.032599, 0.038909, 0.055592, 0.10086, 0.22510, 0.55983, 1.4546", \
+                        "0.033384, 0.039572, 0.056058, 0.10098, 0.22513, 0.56008, 1.4546", \
+                        "0.037439, 0.043581, 0.059751, 0.10381, 0.22607, 0.55975, 1.4546", \
+                        "0.044518, 0.050574, 0.066129, 0.10824, 0.22862, 0.56158, 1.4543", \
+                        "0.057256, 0.063718, 0.079324, 0.11924, 0.23382, 0.56322, 1.4562");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isolo_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045976, 0.059916, 0.096265, 0.19121, 0.44289, 1.1140, 2.9056", \
-                        "0.048821, 0.062815, 0.099477, 0.19493, 0.44698, 1.1183, 2.9100", \
-                        "0.058332, 0.072051, 0.10847, 0.20419, 0.45678, 1.1284, 2.9203", \
-                        "0.080910, 0.096586, 0.13224, 0.22734, 0.48001, 1.1520, 2.9442", \
-                        "0.11409, 0.13673, 0.18564, 0.28432, 0.53551, 1.2072, 2.9995", \
-                        "0.16662, 0.19755, 0.26647, 0.40499, 0.66858, 1.3370, 3.1280", \
-                        "0.25905, 0.30022, 0.39305, 0.58621, 0.95345, 1.6449, 3.4286");
+                    values ("0.053835, 0.068441, 0.10627, 0.20548, 0.46867, 1.1705, 3.0443", \
+                        "0.056704, 0.071316, 0.10951, 0.20919, 0.47267, 1.1747, 3.0486", \
+                        "0.065972, 0.080336, 0.11839, 0.21837, 0.48245, 1.1848, 3.0588", \
+                        "0.089732, 0.10476, 0.14186, 0.24130, 0.50550, 1.2082, 3.0824", \
+                        "0.12648, 0.14832, 0.19657, 0.29769, 0.56050, 1.2629, 3.1373", \
+                        "0.18357, 0.21359, 0.28172, 0.42072, 0.69250, 1.3917, 3.2647", \
+                        "0.28272, 0.32258, 0.41401, 0.60786, 0.98058, 1.6971, 3.5629");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021795, 0.026900, 0.040136, 0.074800, 0.16695, 0.41249, 1.0680", \
-                        "0.026052, 0.031239, 0.044596, 0.079456, 0.17168, 0.41720, 1.0729", \
-                        "0.034997, 0.041251, 0.054911, 0.089896, 0.18226, 0.42789, 1.0835", \
-                        "0.045795, 0.055457, 0.075788, 0.11429, 0.20662, 0.45228, 1.1079", \
-                        "0.056122, 0.070680, 0.10167, 0.16028, 0.26354, 0.50889, 1.1643", \
-                        "0.059819, 0.081766, 0.12809, 0.21649, 0.37233, 0.64077, 1.2950", \
-                        "0.039237, 0.071614, 0.14079, 0.27310, 0.50813, 0.90636, 1.5992");
+                    values ("0.024329, 0.029456, 0.042750, 0.077611, 0.17023, 0.41704, 1.0760", \
+                        "0.028661, 0.033835, 0.047261, 0.082272, 0.17493, 0.42181, 1.0809", \
+                        "0.038268, 0.044107, 0.057611, 0.092747, 0.18555, 0.43250, 1.0916", \
+                        "0.050698, 0.059712, 0.079183, 0.11711, 0.20994, 0.45692, 1.1159", \
+                        "0.063127, 0.076860, 0.10662, 0.16399, 0.26679, 0.51341, 1.1722", \
+                        "0.069974, 0.090491, 0.13496, 0.22181, 0.37651, 0.64513, 1.3028", \
+                        "0.053212, 0.083813, 0.15027, 0.28018, 0.51361, 0.91120, 1.6066");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053952, 0.072866, 0.12332, 0.25716, 0.61408, 1.5673, 4.1127", \
-                        "0.053768, 0.072778, 0.12325, 0.25716, 0.61410, 1.5672, 4.1127", \
-                        "0.054486, 0.072312, 0.12309, 0.25706, 0.61406, 1.5673, 4.1127", \
-                        "0.067809, 0.082270, 0.12594, 0.25700, 0.61408, 1.5673, 4.1128", \
-                        "0.093087, 0.11310, 0.15530, 0.26710, 0.61410, 1.5673, 4.1126", \
-                        "0.13233, 0.15883, 0.21869, 0.33698, 0.63546, 1.5673, 4.1128", \
-                        "0.20240, 0.23654, 0.31557, 0.48120, 0.79258, 1.6038, 4.1126");
+                    values ("0.065506, 0.085395, 0.13816, 0.27919, 0.65504, 1.6586, 4.3387", \
+                        "0.065160, 0.085255, 0.13813, 0.27907, 0.65499, 1.6586, 4.3387", \
+                        "0.064907, 0.084856, 0.13804, 0.27923, 0.65504, 1.6587, 4.3388", \
+                        "0.076492, 0.092479, 0.13991, 0.27922, 0.65504, 1.6587, 4.3387", \
+                        "0.10471, 0.12441, 0.16676, 0.28727, 0.65510, 1.6586, 4.3387", \
+                        "0.14659, 0.17277, 0.23270, 0.35432, 0.67320, 1.6586, 4.3386", \
+                        "0.22033, 0.25322, 0.33244, 0.50073, 0.82456, 1.6897, 4.3388");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015966, 0.022416, 0.039734, 0.085932, 0.20929, 0.53890, 1.4190", \
-                        "0.016022, 0.022447, 0.039769, 0.085987, 0.20939, 0.53915, 1.4195", \
-                        "0.021293, 0.026054, 0.040862, 0.085950, 0.20937, 0.53900, 1.4193", \
-                        "0.034195, 0.040741, 0.054861, 0.091263, 0.20945, 0.53900, 1.4195", \
-                        "0.056804, 0.066445, 0.086757, 0.12672, 0.22290, 0.53896, 1.4195", \
-                        "0.098286, 0.11239, 0.14236, 0.19976, 0.30535, 0.56512, 1.4195", \
-                        "0.17598, 0.19731, 0.24154, 0.32601, 0.47791, 0.74854, 1.4634");
+                    values ("0.019112, 0.025676, 0.043218, 0.090171, 0.21552, 0.55049, 1.4446", \
+                        "0.019062, 0.025672, 0.043224, 0.090190, 0.21563, 0.55059, 1.4445", \
+                        "0.023519, 0.028636, 0.044045, 0.090180, 0.21561, 0.55050, 1.4447", \
+                        "0.037267, 0.043508, 0.057373, 0.095025, 0.21552, 0.55058, 1.4448", \
+                        "0.061402, 0.070323, 0.089961, 0.12987, 0.22853, 0.55071, 1.4446", \
+                        "0.10519, 0.11832, 0.14682, 0.20367, 0.30985, 0.57651, 1.4445", \
+                        "0.18623, 0.20633, 0.24883, 0.33153, 0.48269, 0.75726, 1.4881");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isolo_1__tt_125C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0077063, 0.0091280, 0.012837, 0.022555, 0.048362, 0.11713, 0.29961", \
-                        "0.0075453, 0.0089745, 0.012712, 0.022482, 0.048329, 0.11712, 0.29961", \
-                        "0.0074280, 0.0088334, 0.012559, 0.022347, 0.048278, 0.11712, 0.29961", \
-                        "0.0075235, 0.0088739, 0.012507, 0.022247, 0.048175, 0.11704, 0.29963", \
-                        "0.0080105, 0.0093016, 0.012817, 0.022366, 0.048145, 0.11700, 0.29964", \
-                        "0.0095032, 0.010695, 0.014023, 0.023260, 0.048620, 0.11717, 0.29979", \
-                        "0.013455, 0.014469, 0.017468, 0.026188, 0.050762, 0.11841, 0.30053");
+                    values ("0.0088583, 0.010269, 0.013958, 0.023663, 0.049461, 0.11819, 0.29990", \
+                        "0.0086932, 0.010117, 0.013844, 0.023598, 0.049431, 0.11818, 0.29990", \
+                        "0.0085745, 0.0099771, 0.013696, 0.023487, 0.049373, 0.11815, 0.29991", \
+                        "0.0086397, 0.0099942, 0.013636, 0.023377, 0.049286, 0.11811, 0.29992", \
+                        "0.0090987, 0.010396, 0.013921, 0.023481, 0.049265, 0.11808, 0.29998", \
+                        "0.010530, 0.011737, 0.015084, 0.024335, 0.049720, 0.11825, 0.30019", \
+                        "0.014359, 0.015404, 0.018444, 0.027196, 0.051809, 0.11946, 0.30104");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("-0.00085970, -0.0021560, -0.0056837, -0.015267, -0.041004, -0.10976, -0.29342", \
-                        "-0.00098148, -0.0022355, -0.0057218, -0.015246, -0.040999, -0.10973, -0.29342", \
-                        "-0.0011575, -0.0024063, -0.0058482, -0.015322, -0.040982, -0.10973, -0.29339", \
-                        "-0.0012498, -0.0025368, -0.0060024, -0.015437, -0.041025, -0.10972, -0.29338", \
-                        "-0.00091723, -0.0023026, -0.0059206, -0.015468, -0.041069, -0.10974, -0.29337", \
-                        "0.00053154, -0.00099598, -0.0049084, -0.014871, -0.040790, -0.10961, -0.29332", \
-                        "0.0045997, 0.0028933, -0.0014324, -0.012174, -0.039075, -0.10866, -0.29283");
+                    values ("-0.00088290, -0.0021865, -0.0057392, -0.015340, -0.041079, -0.10986, -0.29356", \
+                        "-0.00098218, -0.0022589, -0.0057672, -0.015322, -0.041031, -0.10980, -0.29349", \
+                        "-0.0011421, -0.0024072, -0.0058728, -0.015368, -0.041029, -0.10977, -0.29345", \
+                        "-0.0012471, -0.0025365, -0.0060142, -0.015468, -0.041072, -0.10978, -0.29344", \
+                        "-0.00096896, -0.0023418, -0.0059489, -0.015497, -0.041105, -0.10979, -0.29344", \
+                        "0.00039633, -0.0011143, -0.0049958, -0.014927, -0.040831, -0.10965, -0.29337", \
+                        "0.0043329, 0.0026501, -0.0016273, -0.012312, -0.039162, -0.10872, -0.29288");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isolo_1__tt_125C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045976, 0.059916, 0.096265, 0.19121, 0.44289, 1.1140, 2.9056", \
-                        "0.048821, 0.062815, 0.099477, 0.19493, 0.44698, 1.1183, 2.9100", \
-                        "0.058332, 0.072051, 0.10847, 0.20419, 0.45678, 1.1284, 2.9203", \
-                        "0.080910, 0.096586, 0.13224, 0.22734, 0.48001, 1.1520, 2.9442", \
-                        "0.11409, 0.13673, 0.18564, 0.28432, 0.53551, 1.2072, 2.9995", \
-                        "0.16662, 0.19755, 0.26647, 0.40499, 0.66858, 1.3370, 3.1280", \
-                        "0.25905, 0.30022, 0.39305, 0.58621, 0.95345, 1.6449, 3.4286");
+                    values ("0.053835, 0.068441, 0.10627, 0.20548, 0.46867, 1.1705, 3.0443", \
+                        "0.056704, 0.071316, 0.10951, 0.20919, 0.47267, 1.1747, 3.0486", \
+                        "0.065972, 0.080336, 0.11839, 0.21837, 0.48245, 1.1848, 3.0588", \
+                        "0.089732, 0.10476, 0.14186, 0.24130, 0.50550, 1.2082, 3.0824", \
+                        "0.12648, 0.14832, 0.19657, 0.29769, 0.56050, 1.2629, 3.1373", \
+                        "0.18357, 0.21359, 0.28172, 0.42072, 0.69250, 1.3917, 3.2647", \
+                        "0.28272, 0.32258, 0.41401, 0.60786, 0.98058, 1.6971, 3.5629");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021795, 0.026900, 0.040136, 0.074800, 0.16695, 0.41249, 1.0680", \
-                        "0.026052, 0.031239, 0.044596, 0.079456, 0.17168, 0.41720, 1.0729", \
-                        "0.034997, 0.041251, 0.054911, 0.089896, 0.18226, 0.42789, 1.0835", \
-                        "0.045795, 0.055457, 0.075788, 0.11429, 0.20662, 0.45228, 1.1079", \
-                        "0.056122, 0.070680, 0.10167, 0.16028, 0.26354, 0.50889, 1.1643", \
-                        "0.059819, 0.081766, 0.12809, 0.21649, 0.37233, 0.64077, 1.2950", \
-                        "0.039237, 0.071614, 0.14079, 0.27310, 0.50813, 0.90636, 1.5992");
+                    values ("0.024329, 0.029456, 0.042750, 0.077611, 0.17023, 0.41704, 1.0760", \
+                        "0.028661, 0.033835, 0.047261, 0.082272, 0.17493, 0.42181, 1.0809", \
+                        "0.038268, 0.044107, 0.057611, 0.092747, 0.18555, 0.43250, 1.0916", \
+                        "0.050698, 0.059712, 0.079183, 0.11711, 0.20994, 0.45692, 1.1159", \
+                        "0.063127, 0.076860, 0.10662, 0.16399, 0.26679, 0.51341, 1.1722", \
+                        "0.069974, 0.090491, 0.13496, 0.22181, 0.37651, 0.64513, 1.3028", \
+                        "0.053212, 0.083813, 0.15027, 0.28018, 0.51361, 0.91120, 1.6066");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053952, 0.072866, 0.12332, 0.25716, 0.61408, 1.5673, 4.1127", \
-                        "0.053768, 0.072778, 0.12325, 0.25716, 0.61410, 1.5672, 4.1127", \
-                        "0.054486, 0.072312, 0.12309, 0.25706, 0.61406, 1.5673, 4.1127", \
-                        "0.067809, 0.082270, 0.12594, 0.25700, 0.61408, 1.5673, 4.1128", \
-                        "0.093087, 0.11310, 0.15530, 0.26710, 0.61410, 1.5673, 4.1126", \
-                        "0.13233, 0.15883, 0.21869, 0.33698, 0.63546, 1.5673, 4.1128", \
-                        "0.20240, 0.23654, 0.31557, 0.48120, 0.79258, 1.6038, 4.1126");
+                    values ("0.065506, 0.085395, 0.13816, 0.27919, 0.65504, 1.6586, 4.3387", \
+                        "0.065160, 0.085255, 0.13813, 0.27907, 0.65499, 1.6586, 4.3387", \
+                        "0.064907, 0.084856, 0.13804, 0.27923, 0.65504, 1.6587, 4.3388", \
+                        "0.076492, 0.092479, 0.13991, 0.27922, 0.65504, 1.6587, 4.3387", \
+                        "0.10471, 0.12441, 0.16676, 0.28727, 0.65510, 1.6586, 4.3387", \
+                        "0.14659, 0.17277, 0.23270, 0.35432, 0.67320, 1.6586, 4.3386", \
+                        "0.22033, 0.25322, 0.33244, 0.50073, 0.82456, 1.6897, 4.3388");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015966, 0.022416, 0.039734, 0.085932, 0.20929, 0.53890, 1.4190", \
-                        "0.016022, 0.022447, 0.039769, 0.085987, 0.20939, 0.53915, 1.4195", \
-                        "0.021293, 0.026054, 0.040862, 0.085950, 0.20937, 0.53900, 1.4193", \
-                        "0.034195, 0.040741, 0.054861, 0.091263, 0.20945, 0.53900, 1.4195", \
-                        "0.056804, 0.066445, 0.086757, 0.12672, 0.22290, 0.53896, 1.4195", \
-                        "0.098286, 0.11239, 0.14236, 0.19976, 0.30535, 0.56512, 1.4195", \
-                        "0.17598, 0.19731, 0.24154, 0.32601, 0.47791, 0.74854, 1.4634");
+                    values ("0.019112, 0.025676, 0.043218, 0.090171, 0.21552, 0.55049, 1.4446", \
+                        "0.019062, 0.025672, 0.043224, 0.090190, 0.21563, 0.55059, 1.4445", \
+                        "0.023519, 0.028636, 0.044045, 0.090180, 0.21561, 0.55050, 1.4447", \
+                        "0.037267, 0.043508, 0.057373, 0.095025, 0.21552, 0.55058, 1.4448", \
+                        "0.061402, 0.070323, 0.089961, 0.12987, 0.22853, 0.55071, 1.4446", \
+                        "0.10519, 0.11832, 0.14682, 0.20367, 0.30985, 0.57651, 1.4445", \
+                        "0.18623, 0.20633, 0.24883, 0.33153, 0.48269, 0.75726, 1.4881");
                 }
             }
         }

@@ -53,11 +53,11 @@ library ("gatelabs__isolo_1__tt_n40C_1v80") {
         area : 12.512;
         cell_leakage_power : 0.010983;
         leakage_power () {
-            value : 0.010695;
+            value : 0.010696;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.0091191;
+            value : 0.0091192;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -92,9 +92,9 @@ library ("gatelabs__isolo_1__tt_n40C_1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0019495;
-            rise_capacitance : 0.0019506;
-            fall_capacitance : 0.0019484;
+            capacitance : 0.0019026;
+            rise_capacitance : 0.0019026;
+            fall_capacitance : 0.0019027;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -102,9 +102,9 @@ library ("gatelabs__isolo_1__tt_n40C_1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0018488;
-            rise_capacitance : 0.0018483;
-            fall_capacitance : 0.0018494;
+            capacitance : 0.0019617;
+            rise_capacitance : 0.0019623;
+            fall_capacitance : 0.0019611;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -112,7 +112,7 @@ library ("gatelabs__isolo_1__tt_n40C_1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.053173;
+            max_capacitance : 0.049059;
             max_transition : 1.5000;
             power_down_function : "(!VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -124,46 +124,46 @@ library ("gatelabs__isolo_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10134, 0.11905, 0.16496, 0.28485, 0.60216, 1.4481, 3.7065", \
-                        "0.10598, 0.12370, 0.16961, 0.28960, 0.60699, 1.4529, 3.7113", \
-                        "0.11694, 0.13448, 0.18030, 0.30055, 0.61832, 1.4644, 3.7229", \
-                        "0.13841, 0.15579, 0.20148, 0.32175, 0.63999, 1.4865, 3.7451", \
-                        "0.16891, 0.18629, 0.23185, 0.35215, 0.67058, 1.5175, 3.7764", \
-                        "0.20750, 0.22485, 0.27030, 0.39036, 0.70896, 1.5562, 3.8155", \
-                        "0.24097, 0.25891, 0.30455, 0.42428, 0.74265, 1.5902, 3.8499");
+                    values ("0.10885, 0.12695, 0.17436, 0.29918, 0.63067, 1.5149, 3.8757", \
+                        "0.11359, 0.13167, 0.17907, 0.30400, 0.63553, 1.5198, 3.8805", \
+                        "0.12460, 0.14255, 0.19005, 0.31516, 0.64696, 1.5313, 3.8921", \
+                        "0.14528, 0.16322, 0.21063, 0.33584, 0.66793, 1.5525, 3.9135", \
+                        "0.17462, 0.19253, 0.23986, 0.36513, 0.69745, 1.5823, 3.9434", \
+                        "0.21122, 0.22914, 0.27632, 0.40150, 0.73395, 1.6191, 3.9805", \
+                        "0.24132, 0.25958, 0.30690, 0.43186, 0.76419, 1.6496, 4.0112");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080322, 0.085537, 0.097968, 0.12769, 0.20305, 0.40238, 0.93395", \
-                        "0.086056, 0.091271, 0.10371, 0.13344, 0.20878, 0.40814, 0.93965", \
-                        "0.10054, 0.10576, 0.11822, 0.14796, 0.22332, 0.42265, 0.95420", \
-                        "0.13536, 0.14060, 0.15310, 0.18293, 0.25834, 0.45772, 0.98923", \
-                        "0.20752, 0.21318, 0.22636, 0.25686, 0.33238, 0.53171, 1.0632", \
-                        "0.33455, 0.34121, 0.35611, 0.38851, 0.46524, 0.66507, 1.1964", \
-                        "0.55485, 0.56368, 0.58287, 0.62086, 0.70032, 0.90013, 1.4322");
+                    values ("0.080873, 0.086006, 0.098408, 0.12829, 0.20410, 0.40466, 0.93941", \
+                        "0.086816, 0.091942, 0.10436, 0.13424, 0.21004, 0.41060, 0.94540", \
+                        "0.10147, 0.10660, 0.11902, 0.14891, 0.22473, 0.42528, 0.96008", \
+                        "0.13629, 0.14146, 0.15392, 0.18386, 0.25972, 0.46028, 0.99509", \
+                        "0.20781, 0.21333, 0.22641, 0.25703, 0.33301, 0.53353, 1.0683", \
+                        "0.33330, 0.33970, 0.35433, 0.38674, 0.46393, 0.66505, 1.1997", \
+                        "0.55081, 0.55916, 0.57776, 0.61531, 0.69519, 0.89638, 1.4318");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059341, 0.081864, 0.14181, 0.30178, 0.72852, 1.8679, 4.9105", \
-                        "0.059381, 0.081856, 0.14183, 0.30168, 0.72845, 1.8679, 4.9106", \
-                        "0.059359, 0.081859, 0.14187, 0.30164, 0.72851, 1.8679, 4.9107", \
-                        "0.059393, 0.081891, 0.14187, 0.30171, 0.72840, 1.8679, 4.9107", \
-                        "0.059762, 0.082202, 0.14211, 0.30201, 0.72850, 1.8679, 4.9106", \
-                        "0.060876, 0.082859, 0.14232, 0.30201, 0.72868, 1.8680, 4.9106", \
-                        "0.065729, 0.086365, 0.14372, 0.30216, 0.72895, 1.8683, 4.9107");
+                    values ("0.072266, 0.095828, 0.15877, 0.32627, 0.77369, 1.9683, 5.1581", \
+                        "0.072272, 0.095861, 0.15878, 0.32625, 0.77368, 1.9683, 5.1581", \
+                        "0.072257, 0.095854, 0.15863, 0.32644, 0.77376, 1.9683, 5.1580", \
+                        "0.072281, 0.095853, 0.15861, 0.32643, 0.77380, 1.9682, 5.1581", \
+                        "0.072498, 0.096075, 0.15884, 0.32644, 0.77382, 1.9683, 5.1579", \
+                        "0.073368, 0.096577, 0.15906, 0.32669, 0.77394, 1.9684, 5.1581", \
+                        "0.077006, 0.099127, 0.16003, 0.32677, 0.77426, 1.9685, 5.1580");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021881, 0.027031, 0.040115, 0.074852, 0.17043, 0.42969, 1.1228", \
-                        "0.021882, 0.027033, 0.040116, 0.074847, 0.17042, 0.42972, 1.1229", \
-                        "0.021903, 0.027056, 0.040106, 0.074848, 0.17043, 0.42969, 1.1228", \
-                        "0.022024, 0.027130, 0.040171, 0.074850, 0.17043, 0.42969, 1.1229", \
-                        "0.024646, 0.029697, 0.042503, 0.076257, 0.17070, 0.42966, 1.1229", \
-                        "0.031763, 0.036847, 0.049027, 0.081111, 0.17348, 0.43056, 1.1229", \
-                        "0.045228, 0.051514, 0.064872, 0.094535, 0.17911, 0.43248, 1.1241");
+                    values ("0.025011, 0.030048, 0.043141, 0.078171, 0.17487, 0.43772, 1.1406", \
+                        "0.024956, 0.030053, 0.043120, 0.078163, 0.17489, 0.43772, 1.1407", \
+                        "0.024997, 0.030063, 0.043152, 0.078169, 0.17487, 0.43771, 1.1407", \
+                        "0.025078, 0.030115, 0.043154, 0.078179, 0.17489, 0.43770, 1.1407", \
+                        "0.027512, 0.032564, 0.045388, 0.079576, 0.17515, 0.43772, 1.1405", \
+                        "0.034213, 0.039099, 0.051464, 0.084037, 0.17781, 0.43855, 1.1405", \
+                        "0.047436, 0.053037, 0.066007, 0.096603, 0.18284, 0.44020, 1.1419");
                 }
             }
             internal_power () {
@@ -171,24 +171,24 @@ library ("gatelabs__isolo_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0090391, 0.010475, 0.014211, 0.023946, 0.049755, 0.11849, 0.29974", \
-                        "0.0088951, 0.010321, 0.014060, 0.023805, 0.049627, 0.11835, 0.29961", \
-                        "0.0086367, 0.010050, 0.013770, 0.023549, 0.049398, 0.11813, 0.29945", \
-                        "0.0083469, 0.0097517, 0.013460, 0.023238, 0.049129, 0.11791, 0.29925", \
-                        "0.0081322, 0.0095242, 0.013214, 0.022989, 0.048900, 0.11773, 0.29921", \
-                        "0.0080312, 0.0094126, 0.013089, 0.022835, 0.048748, 0.11763, 0.29944", \
-                        "0.0080954, 0.0094714, 0.013136, 0.022864, 0.048758, 0.11768, 0.30012");
+                    values ("0.0092199, 0.010620, 0.014306, 0.024011, 0.049800, 0.11844, 0.29832", \
+                        "0.0090991, 0.010497, 0.014182, 0.023896, 0.049691, 0.11833, 0.29822", \
+                        "0.0088809, 0.010273, 0.013960, 0.023690, 0.049507, 0.11816, 0.29808", \
+                        "0.0086427, 0.010029, 0.013708, 0.023445, 0.049290, 0.11797, 0.29796", \
+                        "0.0084615, 0.0098400, 0.013508, 0.023243, 0.049105, 0.11784, 0.29801", \
+                        "0.0083834, 0.0097568, 0.013415, 0.023133, 0.049004, 0.11779, 0.29843", \
+                        "0.0084673, 0.0098378, 0.013484, 0.023192, 0.049052, 0.11791, 0.29943");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012513, 0.011175, 0.0075831, -0.0020339, -0.027785, -0.096570, -0.28023", \
-                        "0.012335, 0.010997, 0.0074010, -0.0022215, -0.027966, -0.096752, -0.28041", \
-                        "0.012144, 0.010800, 0.0072213, -0.0023939, -0.028144, -0.096942, -0.28059", \
-                        "0.011930, 0.010608, 0.0070393, -0.0025616, -0.028288, -0.097054, -0.28072", \
-                        "0.011739, 0.010423, 0.0068791, -0.0026941, -0.028395, -0.097141, -0.28080", \
-                        "0.011620, 0.010303, 0.0067658, -0.0027797, -0.028446, -0.097171, -0.28081", \
-                        "0.011658, 0.010339, 0.0067957, -0.0027400, -0.028375, -0.097070, -0.28070");
+                    values ("0.011935, 0.010587, 0.0069817, -0.0026591, -0.028411, -0.097183, -0.28086", \
+                        "0.011817, 0.010470, 0.0068647, -0.0027761, -0.028528, -0.097303, -0.28098", \
+                        "0.011686, 0.010342, 0.0067398, -0.0028980, -0.028649, -0.097425, -0.28110", \
+                        "0.011551, 0.010214, 0.0066241, -0.0030005, -0.028743, -0.097513, -0.28119", \
+                        "0.011431, 0.010100, 0.0065234, -0.0030794, -0.028804, -0.097567, -0.28124", \
+                        "0.011364, 0.010033, 0.0064677, -0.0031159, -0.028821, -0.097569, -0.28123", \
+                        "0.011442, 0.010113, 0.0065431, -0.0030301, -0.028713, -0.097444, -0.28109");
                 }
             }
             timing () {
@@ -200,46 +200,46 @@ library ("gatelabs__isolo_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10134, 0.11905, 0.16496, 0.28485, 0.60216, 1.4481, 3.7065", \
-                        "0.10598, 0.12370, 0.16961, 0.28960, 0.60699, 1.4529, 3.7113", \
-                        "0.11694, 0.13448, 0.18030, 0.30055, 0.61832, 1.4644, 3.7229", \
-                        "0.13841, 0.15579, 0.20148, 0.32175, 0.63999, 1.4865, 3.7451", \
-                        "0.16891, 0.18629, 0.23185, 0.35215, 0.67058, 1.5175, 3.7764", \
-                        "0.20750, 0.22485, 0.27030, 0.39036, 0.70896, 1.5562, 3.8155", \
-                        "0.24097, 0.25891, 0.30455, 0.42428, 0.74265, 1.5902, 3.8499");
+                    values ("0.10885, 0.12695, 0.17436, 0.29918, 0.63067, 1.5149, 3.8757", \
+                        "0.11359, 0.13167, 0.17907, 0.30400, 0.63553, 1.5198, 3.8805", \
+                        "0.12460, 0.14255, 0.19005, 0.31516, 0.64696, 1.5313, 3.8921", \
+                        "0.14528, 0.16322, 0.21063, 0.33584, 0.66793, 1.5525, 3.9135", \
+                        "0.17462, 0.19253, 0.23986, 0.36513, 0.69745, 1.5823, 3.9434", \
+                        "0.21122, 0.22914, 0.27632, 0.40150, 0.73395, 1.6191, 3.9805", \
+                        "0.24132, 0.25958, 0.30690, 0.43186, 0.76419, 1.6496, 4.0112");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080322, 0.085537, 0.097968, 0.12769, 0.20305, 0.40238, 0.93395", \
-                        "0.086056, 0.091271, 0.10371, 0.13344, 0.20878, 0.40814, 0.93965", \
-                        "0.10054, 0.10576, 0.11822, 0.14796, 0.22332, 0.42265, 0.95420", \
-                        "0.13536, 0.14060, 0.15310, 0.18293, 0.25834, 0.45772, 0.98923", \
-                        "0.20752, 0.21318, 0.22636, 0.25686, 0.33238, 0.53171, 1.0632", \
-                        "0.33455, 0.34121, 0.35611, 0.38851, 0.46524, 0.66507, 1.1964", \
-                        "0.55485, 0.56368, 0.58287, 0.62086, 0.70032, 0.90013, 1.4322");
+                    values ("0.080873, 0.086006, 0.098408, 0.12829, 0.20410, 0.40466, 0.93941", \
+                        "0.086816, 0.091942, 0.10436, 0.13424, 0.21004, 0.41060, 0.94540", \
+                        "0.10147, 0.10660, 0.11902, 0.14891, 0.22473, 0.42528, 0.96008", \
+                        "0.13629, 0.14146, 0.15392, 0.18386, 0.25972, 0.46028, 0.99509", \
+                        "0.20781, 0.21333, 0.22641, 0.25703, 0.33301, 0.53353, 1.0683", \
+                        "0.33330, 0.33970, 0.35433, 0.38674, 0.46393, 0.66505, 1.1997", \
+                        "0.55081, 0.55916, 0.57776, 0.61531, 0.69519, 0.89638, 1.4318");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059341, 0.081864, 0.14181, 0.30178, 0.72852, 1.8679, 4.9105", \
-                        "0.059381, 0.081856, 0.14183, 0.30168, 0.72845, 1.8679, 4.9106", \
-                        "0.059359, 0.081859, 0.14187, 0.30164, 0.72851, 1.8679, 4.9107", \
-                        "0.059393, 0.081891, 0.14187, 0.30171, 0.72840, 1.8679, 4.9107", \
-                        "0.059762, 0.082202, 0.14211, 0.30201, 0.72850, 1.8679, 4.9106", \
-                        "0.060876, 0.082859, 0.14232, 0.30201, 0.72868, 1.8680, 4.9106", \
-                        "0.065729, 0.086365, 0.14372, 0.30216, 0.72895, 1.8683, 4.9107");
+                    values ("0.072266, 0.095828, 0.15877, 0.32627, 0.77369, 1.9683, 5.1581", \
+                        "0.072272, 0.095861, 0.15878, 0.32625, 0.77368, 1.9683, 5.1581", \
+                        "0.072257, 0.095854, 0.15863, 0.32644, 0.77376, 1.9683, 5.1580", \
+                        "0.072281, 0.095853, 0.15861, 0.32643, 0.77380, 1.9682, 5.1581", \
+                        "0.072498, 0.096075, 0.15884, 0.32644, 0.77382, 1.9683, 5.1579", \
+                        "0.073368, 0.096577, 0.15906, 0.32669, 0.77394, 1.9684, 5.1581", \
+                        "0.077006, 0.099127, 0.16003, 0.32677, 0.77426, 1.9685, 5.1580");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021881, 0.027031, 0.040115, 0.074852, 0.17043, 0.42969, 1.1228", \
-                        "0.021882, 0.027033, 0.040116, 0.074847, 0.17042, 0.42972, 1.1229", \
-                        "0.021903, 0.027056, 0.040106, 0.074848, 0.17043, 0.42969, 1.1228", \
-                        "0.022024, 0.027130, 0.040171, 0.074850, 0.17043, 0.42969, 1.1229", \
-                        "0.024646, 0.029697, 0.042503, 0.076257, 0.17070, 0.42966, 1.1229", \
-                        "0.031763, 0.036847, 0.049027, 0.081111, 0.17348, 0.43056, 1.1229", \
-                        "0.045228, 0.051514, 0.064872, 0.094535, 0.17911, 0.43248, 1.1241");
+                    values ("0.025011, 0.030048, 0.043141, 0.078171, 0.17487, 0.43772, 1.1406", \
+                        "0.024956, 0.030053, 0.043120, 0.078163, 0.17489, 0.43772, 1.1407", \
+                        "0.024997, 0.030063, 0.043152, 0.078169, 0.17487, 0.43771, 1.1407", \
+                        "0.025078, 0.030115, 0.043154, 0.078179, 0.17489, 0.43770, 1.1407", \
+                        "0.027512, 0.032564, 0.045388, 0.079576, 0.17515, 0.43772, 1.1405", \
+                        "0.034213, 0.039099, 0.051464, 0.084037, 0.17781, 0.43855, 1.1405", \
+                        "0.047436, 0.053037, 0.066007, 0.096603, 0.18284, 0.44020, 1.1419");
                 }
             }
             timing () {
@@ -249,46 +249,46 @@ library ("gatelabs__isolo_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056413, 0.073899, 0.11950, 0.23905, 0.55629, 1.4022, 3.6607", \
-                        "0.060570, 0.078166, 0.12408, 0.24414, 0.56185, 1.4080, 3.6666", \
-                        "0.073385, 0.090674, 0.13643, 0.25684, 0.57515, 1.4218, 3.6806", \
-                        "0.10576, 0.12261, 0.16790, 0.28793, 0.60658, 1.4539, 3.7131", \
-                        "0.16980, 0.19361, 0.24334, 0.36259, 0.68071, 1.5284, 3.7882", \
-                        "0.27960, 0.31708, 0.39444, 0.53798, 0.85466, 1.7016, 3.9617", \
-                        "0.46959, 0.53016, 0.65373, 0.87808, 1.2603, 2.1043, 4.3633");
+                    values ("0.066231, 0.084328, 0.13183, 0.25666, 0.58819, 1.4725, 3.8334", \
+                        "0.070390, 0.088693, 0.13642, 0.26178, 0.59375, 1.4782, 3.8392", \
+                        "0.082867, 0.10106, 0.14876, 0.27449, 0.60705, 1.4920, 3.8531", \
+                        "0.11485, 0.13263, 0.18000, 0.30548, 0.63842, 1.5240, 3.8855", \
+                        "0.18283, 0.20562, 0.25497, 0.37970, 0.71227, 1.5983, 3.9604", \
+                        "0.29968, 0.33519, 0.41075, 0.55432, 0.88547, 1.7708, 4.1333", \
+                        "0.50089, 0.55805, 0.67808, 0.90138, 1.2893, 2.1719, 4.5333");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017884, 0.021969, 0.032625, 0.060668, 0.13528, 0.33425, 0.86551", \
-                        "0.022815, 0.026988, 0.037737, 0.065864, 0.14052, 0.33948, 0.87082", \
-                        "0.032478, 0.037989, 0.049482, 0.077698, 0.15240, 0.35147, 0.88268", \
-                        "0.045363, 0.054125, 0.072087, 0.10516, 0.17983, 0.37882, 0.91011", \
-                        "0.060515, 0.074414, 0.10295, 0.15492, 0.24349, 0.44220, 0.97321", \
-                        "0.071678, 0.094334, 0.14034, 0.22279, 0.36089, 0.58927, 1.1192", \
-                        "0.056139, 0.094045, 0.17021, 0.30373, 0.52291, 0.87486, 1.4583");
+                    values ("0.019989, 0.024110, 0.034841, 0.063062, 0.13812, 0.33833, 0.87288", \
+                        "0.024967, 0.029152, 0.039972, 0.068286, 0.14341, 0.34361, 0.87808", \
+                        "0.035387, 0.040531, 0.051738, 0.080135, 0.15529, 0.35551, 0.89005", \
+                        "0.049820, 0.057976, 0.075130, 0.10755, 0.18275, 0.38292, 0.91748", \
+                        "0.067415, 0.080428, 0.10761, 0.15828, 0.24630, 0.44616, 0.98055", \
+                        "0.082461, 0.10358, 0.14728, 0.22780, 0.36478, 0.59309, 1.1263", \
+                        "0.073693, 0.10898, 0.18100, 0.31123, 0.52852, 0.87969, 1.4651");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059134, 0.081812, 0.14187, 0.30181, 0.72839, 1.8680, 4.9107", \
-                        "0.059159, 0.081760, 0.14180, 0.30183, 0.72849, 1.8680, 4.9107", \
-                        "0.058846, 0.081653, 0.14189, 0.30184, 0.72844, 1.8679, 4.9107", \
-                        "0.063829, 0.083734, 0.14165, 0.30180, 0.72854, 1.8680, 4.9107", \
-                        "0.091166, 0.10846, 0.15425, 0.30220, 0.72854, 1.8679, 4.9107", \
-                        "0.14380, 0.16723, 0.21844, 0.33717, 0.72904, 1.8680, 4.9107", \
-                        "0.23982, 0.27532, 0.34848, 0.48966, 0.80615, 1.8679, 4.9107");
+                    values ("0.072135, 0.095801, 0.15867, 0.32642, 0.77376, 1.9683, 5.1581", \
+                        "0.072062, 0.095789, 0.15875, 0.32644, 0.77379, 1.9683, 5.1581", \
+                        "0.071746, 0.095648, 0.15875, 0.32643, 0.77374, 1.9683, 5.1580", \
+                        "0.075027, 0.096515, 0.15855, 0.32626, 0.77380, 1.9683, 5.1579", \
+                        "0.10161, 0.11826, 0.16841, 0.32631, 0.77380, 1.9683, 5.1581", \
+                        "0.15660, 0.17961, 0.23141, 0.35771, 0.77385, 1.9684, 5.1581", \
+                        "0.25905, 0.29252, 0.36434, 0.50831, 0.84421, 1.9685, 5.1582");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012408, 0.017476, 0.031102, 0.067500, 0.16466, 0.42417, 1.1172", \
-                        "0.012797, 0.017508, 0.031105, 0.067477, 0.16465, 0.42417, 1.1172", \
-                        "0.018173, 0.021914, 0.032880, 0.067487, 0.16466, 0.42414, 1.1172", \
-                        "0.029900, 0.035338, 0.046924, 0.074237, 0.16466, 0.42418, 1.1172", \
-                        "0.051366, 0.059213, 0.076194, 0.10861, 0.18068, 0.42418, 1.1172", \
-                        "0.090848, 0.10303, 0.12836, 0.17596, 0.26188, 0.45655, 1.1173", \
-                        "0.16545, 0.18433, 0.22337, 0.29509, 0.42108, 0.63940, 1.1740");
+                    values ("0.014864, 0.020025, 0.033863, 0.070769, 0.16934, 0.43248, 1.1355", \
+                        "0.014972, 0.019999, 0.033836, 0.070759, 0.16933, 0.43247, 1.1354", \
+                        "0.020006, 0.023798, 0.035404, 0.070752, 0.16932, 0.43251, 1.1355", \
+                        "0.032496, 0.037503, 0.048983, 0.077022, 0.16934, 0.43256, 1.1355", \
+                        "0.055323, 0.062801, 0.079150, 0.11131, 0.18524, 0.43258, 1.1354", \
+                        "0.096739, 0.10819, 0.13215, 0.17931, 0.26510, 0.46409, 1.1355", \
+                        "0.17444, 0.19193, 0.22924, 0.29930, 0.42523, 0.64552, 1.1909");
                 }
             }
             internal_power () {
@@ -296,24 +296,24 @@ library ("gatelabs__isolo_1__tt_n40C_1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0073090, 0.0087251, 0.012426, 0.022146, 0.047946, 0.11668, 0.29799", \
-                        "0.0071644, 0.0085790, 0.012307, 0.022051, 0.047918, 0.11667, 0.29800", \
-                        "0.0070367, 0.0084362, 0.012161, 0.021949, 0.047862, 0.11667, 0.29806", \
-                        "0.0069588, 0.0083457, 0.012024, 0.021800, 0.047727, 0.11658, 0.29801", \
-                        "0.0069219, 0.0082868, 0.011948, 0.021672, 0.047577, 0.11647, 0.29802", \
-                        "0.0069405, 0.0082948, 0.011923, 0.021602, 0.047454, 0.11634, 0.29808", \
-                        "0.0070995, 0.0084331, 0.012014, 0.021634, 0.047413, 0.11624, 0.29828");
+                    values ("0.0084523, 0.0098572, 0.013542, 0.023247, 0.049044, 0.11770, 0.29766", \
+                        "0.0083112, 0.0097231, 0.013435, 0.023182, 0.049013, 0.11769, 0.29766", \
+                        "0.0081858, 0.0095842, 0.013291, 0.023070, 0.048951, 0.11766, 0.29767", \
+                        "0.0080977, 0.0094835, 0.013163, 0.022927, 0.048844, 0.11761, 0.29770", \
+                        "0.0080484, 0.0094225, 0.013077, 0.022802, 0.048702, 0.11752, 0.29775", \
+                        "0.0080665, 0.0094220, 0.013049, 0.022730, 0.048581, 0.11740, 0.29790", \
+                        "0.0082176, 0.0095511, 0.013136, 0.022760, 0.048539, 0.11733, 0.29827");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("-0.00083364, -0.0021370, -0.0057011, -0.015319, -0.041063, -0.10985, -0.29355", \
-                        "-0.00092824, -0.0021988, -0.0057197, -0.015298, -0.041031, -0.10980, -0.29350", \
-                        "-0.0011132, -0.0023563, -0.0058205, -0.015332, -0.041018, -0.10978, -0.29342", \
-                        "-0.0013408, -0.0025872, -0.0060117, -0.015446, -0.041064, -0.10979, -0.29346", \
-                        "-0.0015236, -0.0028112, -0.0062663, -0.015661, -0.041184, -0.10983, -0.29348", \
-                        "-0.0015843, -0.0029115, -0.0064470, -0.015910, -0.041389, -0.10994, -0.29352", \
-                        "-0.0014583, -0.0028287, -0.0064477, -0.016039, -0.041616, -0.11013, -0.29361");
+                    values ("-0.00086422, -0.0021833, -0.0057586, -0.015380, -0.041129, -0.10992, -0.29361", \
+                        "-0.00093758, -0.0022290, -0.0057672, -0.015356, -0.041087, -0.10987, -0.29356", \
+                        "-0.0011016, -0.0023629, -0.0058463, -0.015380, -0.041075, -0.10984, -0.29353", \
+                        "-0.0013297, -0.0025857, -0.0060266, -0.015481, -0.041113, -0.10984, -0.29351", \
+                        "-0.0015323, -0.0028162, -0.0062777, -0.015684, -0.041222, -0.10988, -0.29353", \
+                        "-0.0016100, -0.0029338, -0.0064686, -0.015931, -0.041418, -0.10999, -0.29357", \
+                        "-0.0015075, -0.0028710, -0.0064835, -0.016071, -0.041645, -0.11016, -0.29366");
                 }
             }
             timing () {
@@ -325,46 +325,46 @@ library ("gatelabs__isolo_1__tt_n40C_1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056413, 0.073899, 0.11950, 0.23905, 0.55629, 1.4022, 3.6607", \
-                        "0.060570, 0.078166, 0.12408, 0.24414, 0.56185, 1.4080, 3.6666", \
-                        "0.073385, 0.090674, 0.13643, 0.25684, 0.57515, 1.4218, 3.6806", \
-                        "0.10576, 0.12261, 0.16790, 0.28793, 0.60658, 1.4539, 3.7131", \
-                        "0.16980, 0.19361, 0.24334, 0.36259, 0.68071, 1.5284, 3.7882", \
-                        "0.27960, 0.31708, 0.39444, 0.53798, 0.85466, 1.7016, 3.9617", \
-                        "0.46959, 0.53016, 0.65373, 0.87808, 1.2603, 2.1043, 4.3633");
+                    values ("0.066231, 0.084328, 0.13183, 0.25666, 0.58819, 1.4725, 3.8334", \
+                        "0.070390, 0.088693, 0.13642, 0.26178, 0.59375, 1.4782, 3.8392", \
+                        "0.082867, 0.10106, 0.14876, 0.27449, 0.60705, 1.4920, 3.8531", \
+                        "0.11485, 0.13263, 0.18000, 0.30548, 0.63842, 1.5240, 3.8855", \
+                        "0.18283, 0.20562, 0.25497, 0.37970, 0.71227, 1.5983, 3.9604", \
+                        "0.29968, 0.33519, 0.41075, 0.55432, 0.88547, 1.7708, 4.1333", \
+                        "0.50089, 0.55805, 0.67808, 0.90138, 1.2893, 2.1719, 4.5333");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017884, 0.021969, 0.032625, 0.060668, 0.13528, 0.33425, 0.86551", \
-                        "0.022815, 0.026988, 0.037737, 0.065864, 0.14052, 0.33948, 0.87082", \
-                        "0.032478, 0.037989, 0.049482, 0.077698, 0.15240, 0.35147, 0.88268", \
-                        "0.045363, 0.054125, 0.072087, 0.10516, 0.17983, 0.37882, 0.91011", \
-                        "0.060515, 0.074414, 0.10295, 0.15492, 0.24349, 0.44220, 0.97321", \
-                        "0.071678, 0.094334, 0.14034, 0.22279, 0.36089, 0.58927, 1.1192", \
-                        "0.056139, 0.094045, 0.17021, 0.30373, 0.52291, 0.87486, 1.4583");
+                    values ("0.019989, 0.024110, 0.034841, 0.063062, 0.13812, 0.33833, 0.87288", \
+                        "0.024967, 0.029152, 0.039972, 0.068286, 0.14341, 0.34361, 0.87808", \
+                        "0.035387, 0.040531, 0.051738, 0.080135, 0.15529, 0.35551, 0.89005", \
+                        "0.049820, 0.057976, 0.075130, 0.10755, 0.18275, 0.38292, 0.91748", \
+                        "0.067415, 0.080428, 0.10761, 0.15828, 0.24630, 0.44616, 0.98055", \
+                        "0.082461, 0.10358, 0.14728, 0.22780, 0.36478, 0.59309, 1.1263", \
+                        "0.073693, 0.10898, 0.18100, 0.31123, 0.52852, 0.87969, 1.4651");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059134, 0.081812, 0.14187, 0.30181, 0.72839, 1.8680, 4.9107", \
-                        "0.059159, 0.081760, 0.14180, 0.30183, 0.72849, 1.8680, 4.9107", \
-                        "0.058846, 0.081653, 0.14189, 0.30184, 0.72844, 1.8679, 4.9107", \
-                        "0.063829, 0.083734, 0.14165, 0.30180, 0.72854, 1.8680, 4.9107", \
-                        "0.091166, 0.10846, 0.15425, 0.30220, 0.72854, 1.8679, 4.9107", \
-                        "0.14380, 0.16723, 0.21844, 0.33717, 0.72904, 1.8680, 4.9107", \
-                        "0.23982, 0.27532, 0.34848, 0.48966, 0.80615, 1.8679, 4.9107");
+                    values ("0.072135, 0.095801, 0.15867, 0.32642, 0.77376, 1.9683, 5.1581", \
+                        "0.072062, 0.095789, 0.15875, 0.32644, 0.77379, 1.9683, 5.1581", \
+                        "0.071746, 0.095648, 0.15875, 0.32643, 0.77374, 1.9683, 5.1580", \
+                        "0.075027, 0.096515, 0.15855, 0.32626, 0.77380, 1.9683, 5.1579", \
+                        "0.10161, 0.11826, 0.16841, 0.32631, 0.77380, 1.9683, 5.1581", \
+                        "0.15660, 0.17961, 0.23141, 0.35771, 0.77385, 1.9684, 5.1581", \
+                        "0.25905, 0.29252, 0.36434, 0.50831, 0.84421, 1.9685, 5.1582");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012408, 0.017476, 0.031102, 0.067500, 0.16466, 0.42417, 1.1172", \
-                        "0.012797, 0.017508, 0.031105, 0.067477, 0.16465, 0.42417, 1.1172", \
-                        "0.018173, 0.021914, 0.032880, 0.067487, 0.16466, 0.42414, 1.1172", \
-                        "0.029900, 0.035338, 0.046924, 0.074237, 0.16466, 0.42418, 1.1172", \
-                        "0.051366, 0.059213, 0.076194, 0.10861, 0.18068, 0.42418, 1.1172", \
-                        "0.090848, 0.10303, 0.12836, 0.17596, 0.26188, 0.45655, 1.1173", \
-                        "0.16545, 0.18433, 0.22337, 0.29509, 0.42108, 0.63940, 1.1740");
+                    values ("0.014864, 0.020025, 0.033863, 0.070769, 0.16934, 0.43248, 1.1355", \
+                        "0.014972, 0.019999, 0.033836, 0.070759, 0.16933, 0.43247, 1.1354", \
+                        "0.020006, 0.023798, 0.035404, 0.070752, 0.16932, 0.43251, 1.1355", \
+                        "0.032496, 0.037503, 0.048983, 0.077022, 0.16934, 0.43256, 1.1355", \
+                        "0.055323, 0.062801, 0.079150, 0.11131, 0.18524, 0.43258, 1.1354", \
+                        "0.096739, 0.10819, 0.13215, 0.17931, 0.26510, 0.46409, 1.1355", \
+                        "0.17444, 0.19193, 0.22924, 0.29930, 0.42523, 0.64552, 1.1909");
                 }
             }
         }

@@ -58,7 +58,7 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v00") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.0028383;
+            value : 0.0028382;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018472;
-            rise_capacitance : 0.0018453;
-            fall_capacitance : 0.0018490;
+            capacitance : 0.0018592;
+            rise_capacitance : 0.0018592;
+            fall_capacitance : 0.0018593;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.024365;
+            max_capacitance : 0.023052;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12483, 0.15852, 0.24645, 0.47962, 1.1024, 2.7657, 7.2079", \
-                        "0.12844, 0.16251, 0.25091, 0.48432, 1.1069, 2.7702, 7.2123", \
-                        "0.13663, 0.17095, 0.26004, 0.49393, 1.1166, 2.7797, 7.2217", \
-                        "0.14697, 0.18137, 0.27078, 0.50552, 1.1286, 2.7916, 7.2335", \
-                        "0.14980, 0.18491, 0.27605, 0.51128, 1.1351, 2.7983, 7.2400", \
-                        "0.12823, 0.16304, 0.25371, 0.49200, 1.1170, 2.7807, 7.2224", \
-                        "0.029693, 0.064276, 0.15432, 0.39125, 1.0194, 2.6846, 7.1265");
+                    values ("0.13377, 0.16796, 0.25776, 0.49702, 1.1365, 2.8447, 7.4069", \
+                        "0.13694, 0.17152, 0.26189, 0.50142, 1.1409, 2.8491, 7.4113", \
+                        "0.14405, 0.17890, 0.26989, 0.50996, 1.1495, 2.8577, 7.4198", \
+                        "0.15296, 0.18782, 0.27916, 0.51991, 1.1598, 2.8679, 7.4299", \
+                        "0.15441, 0.18993, 0.28257, 0.52369, 1.1641, 2.8724, 7.4344", \
+                        "0.13072, 0.16573, 0.25798, 0.50160, 1.1429, 2.8515, 7.4135", \
+                        "0.027228, 0.062278, 0.15396, 0.39647, 1.0403, 2.7501, 7.3121");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.33821, 0.35676, 0.39685, 0.48475, 0.69897, 1.2643, 2.7735", \
-                        "0.33986, 0.35837, 0.39838, 0.48630, 0.70062, 1.2659, 2.7752", \
-                        "0.35495, 0.37335, 0.41329, 0.50116, 0.71544, 1.2807, 2.7901", \
-                        "0.40087, 0.41924, 0.45909, 0.54701, 0.76130, 1.3266, 2.8359", \
-                        "0.51439, 0.53277, 0.57269, 0.66066, 0.87494, 1.4403, 2.9495", \
-                        "0.78163, 0.79993, 0.83997, 0.92815, 1.1426, 1.7079, 3.2172", \
-                        "1.4033, 1.4216, 1.4618, 1.5504, 1.7652, 2.3306, 3.8397");
+                    values ("0.31556, 0.33279, 0.37126, 0.45808, 0.67261, 1.2403, 2.7560", \
+                        "0.31995, 0.33709, 0.37550, 0.46233, 0.67695, 1.2446, 2.7604", \
+                        "0.33718, 0.35429, 0.39260, 0.47940, 0.69404, 1.2616, 2.7775", \
+                        "0.38433, 0.40143, 0.43980, 0.52667, 0.74121, 1.3088, 2.8247", \
+                        "0.49863, 0.51571, 0.55414, 0.64105, 0.85565, 1.4233, 2.9391", \
+                        "0.76624, 0.78333, 0.82188, 0.90899, 1.1237, 1.6913, 3.2070", \
+                        "1.3880, 1.4052, 1.4440, 1.5314, 1.7464, 2.3140, 3.8298");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10440, 0.15285, 0.28276, 0.62964, 1.5559, 4.0296, 10.635", \
-                        "0.10461, 0.15292, 0.28280, 0.62964, 1.5559, 4.0296, 10.635", \
-                        "0.10464, 0.15306, 0.28283, 0.62961, 1.5560, 4.0296, 10.635", \
-                        "0.10524, 0.15318, 0.28280, 0.62968, 1.5560, 4.0296, 10.635", \
-                        "0.10827, 0.15697, 0.28556, 0.62983, 1.5560, 4.0296, 10.635", \
-                        "0.10819, 0.15697, 0.28773, 0.63417, 1.5572, 4.0296, 10.635", \
-                        "0.11162, 0.15861, 0.28820, 0.63553, 1.5616, 4.0312, 10.635");
+                    values ("0.12027, 0.16991, 0.30280, 0.65809, 1.6071, 4.1414, 10.909", \
+                        "0.12012, 0.16992, 0.30278, 0.65805, 1.6071, 4.1414, 10.909", \
+                        "0.12025, 0.16989, 0.30275, 0.65809, 1.6071, 4.1414, 10.909", \
+                        "0.12113, 0.16997, 0.30281, 0.65810, 1.6071, 4.1414, 10.909", \
+                        "0.12343, 0.17319, 0.30504, 0.65824, 1.6071, 4.1414, 10.909", \
+                        "0.12341, 0.17292, 0.30670, 0.66164, 1.6081, 4.1414, 10.909", \
+                        "0.12645, 0.17474, 0.30691, 0.66269, 1.6114, 4.1426, 10.909");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067472, 0.082752, 0.12160, 0.22366, 0.50846, 1.2909, 3.3886", \
-                        "0.067472, 0.082770, 0.12163, 0.22375, 0.50845, 1.2909, 3.3884", \
-                        "0.067539, 0.082771, 0.12168, 0.22377, 0.50834, 1.2910, 3.3885", \
-                        "0.067430, 0.082745, 0.12170, 0.22371, 0.50838, 1.2909, 3.3885", \
-                        "0.067418, 0.082847, 0.12173, 0.22372, 0.50834, 1.2909, 3.3885", \
-                        "0.067649, 0.083165, 0.12192, 0.22375, 0.50848, 1.2910, 3.3884", \
-                        "0.068451, 0.083703, 0.12234, 0.22394, 0.50845, 1.2909, 3.3886");
+                    values ("0.070344, 0.085286, 0.12403, 0.22677, 0.51364, 1.3011, 3.4104", \
+                        "0.070327, 0.085319, 0.12402, 0.22676, 0.51377, 1.3011, 3.4104", \
+                        "0.070194, 0.085265, 0.12405, 0.22669, 0.51376, 1.3011, 3.4105", \
+                        "0.070084, 0.085357, 0.12404, 0.22674, 0.51375, 1.3011, 3.4105", \
+                        "0.070193, 0.085420, 0.12405, 0.22674, 0.51379, 1.3011, 3.4106", \
+                        "0.070665, 0.085616, 0.12419, 0.22671, 0.51376, 1.3010, 3.4106", \
+                        "0.071244, 0.086176, 0.12452, 0.22684, 0.51372, 1.3011, 3.4107");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0013369, 0.0017613, 0.0028785, 0.0058448, 0.013756, 0.031465, 0.059638", \
-                        "0.0013200, 0.0017512, 0.0028728, 0.0058454, 0.013761, 0.031481, 0.059679", \
-                        "0.0012952, 0.0017303, 0.0028639, 0.0058429, 0.013758, 0.031520, 0.059781", \
-                        "0.0012583, 0.0016951, 0.0028344, 0.0058256, 0.013753, 0.031633, 0.060061", \
-                        "0.0012065, 0.0016384, 0.0027828, 0.0057872, 0.013732, 0.031933, 0.060910", \
-                        "0.0011389, 0.0015709, 0.0027122, 0.0057212, 0.013687, 0.032597, 0.063000", \
-                        "0.0010677, 0.0014999, 0.0026347, 0.0056430, 0.013621, 0.033687, 0.067858");
+                    values ("0.0012128, 0.0016320, 0.0027413, 0.0057085, 0.013611, 0.030734, 0.056993", \
+                        "0.0011900, 0.0016162, 0.0027347, 0.0057062, 0.013610, 0.030751, 0.057035", \
+                        "0.0011622, 0.0015930, 0.0027213, 0.0057005, 0.013607, 0.030797, 0.057144", \
+                        "0.0011296, 0.0015611, 0.0026953, 0.0056857, 0.013601, 0.030929, 0.057461", \
+                        "0.0010856, 0.0015166, 0.0026527, 0.0056524, 0.013585, 0.031274, 0.058320", \
+                        "0.0010288, 0.0014580, 0.0025930, 0.0055970, 0.013554, 0.032036, 0.060476", \
+                        "0.00097085, 0.0013977, 0.0025296, 0.0055327, 0.013505, 0.033310, 0.065496");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0045694, 0.0041847, 0.0031074, 0.00014286, -0.0078166, -0.029054, -0.085757", \
-                        "0.0044370, 0.0040514, 0.0029706, 0.0000060026, -0.0079501, -0.029188, -0.085889", \
-                        "0.0043194, 0.0039351, 0.0028481, -0.00011820, -0.0080682, -0.029306, -0.086022", \
-                        "0.0042496, 0.0038477, 0.0027705, -0.00019798, -0.0081443, -0.029383, -0.086083", \
-                        "0.0041901, 0.0038034, 0.0027211, -0.00023662, -0.0081941, -0.029433, -0.086135", \
-                        "0.0041421, 0.0037471, 0.0026648, -0.00028778, -0.0082320, -0.029474, -0.086166", \
-                        "0.0040823, 0.0036867, 0.0026057, -0.00033830, -0.0082699, -0.029499, -0.086201");
+                    values ("0.0043294, 0.0039337, 0.0028389, -0.00013470, -0.0080911, -0.029329, -0.086029", \
+                        "0.0042492, 0.0038519, 0.0027559, -0.00021689, -0.0081723, -0.029409, -0.086109", \
+                        "0.0041762, 0.0037773, 0.0026804, -0.00029224, -0.0082465, -0.029483, -0.086183", \
+                        "0.0041225, 0.0037230, 0.0026285, -0.00034236, -0.0082974, -0.029534, -0.086234", \
+                        "0.0040831, 0.0036824, 0.0025890, -0.00038006, -0.0083328, -0.029569, -0.086268", \
+                        "0.0040420, 0.0036409, 0.0025493, -0.00041081, -0.0083563, -0.029593, -0.086293", \
+                        "0.0039939, 0.0035930, 0.0025038, -0.00044634, -0.0083829, -0.029613, -0.086312");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12483, 0.15852, 0.24645, 0.47962, 1.1024, 2.7657, 7.2079", \
-                        "0.12844, 0.16251, 0.25091, 0.48432, 1.1069, 2.7702, 7.2123", \
-                        "0.13663, 0.17095, 0.26004, 0.49393, 1.1166, 2.7797, 7.2217", \
-                        "0.14697, 0.18137, 0.27078, 0.50552, 1.1286, 2.7916, 7.2335", \
-                        "0.14980, 0.18491, 0.27605, 0.51128, 1.1351, 2.7983, 7.2400", \
-                        "0.12823, 0.16304, 0.25371, 0.49200, 1.1170, 2.7807, 7.2224", \
-                        "0.029693, 0.064276, 0.15432, 0.39125, 1.0194, 2.6846, 7.1265");
+                    values ("0.13377, 0.16796, 0.25776, 0.49702, 1.1365, 2.8447, 7.4069", \
+                        "0.13694, 0.17152, 0.26189, 0.50142, 1.1409, 2.8491, 7.4113", \
+                        "0.14405, 0.17890, 0.26989, 0.50996, 1.1495, 2.8577, 7.4198", \
+                        "0.15296, 0.18782, 0.27916, 0.51991, 1.1598, 2.8679, 7.4299", \
+                        "0.15441, 0.18993, 0.28257, 0.52369, 1.1641, 2.8724, 7.4344", \
+                        "0.13072, 0.16573, 0.25798, 0.50160, 1.1429, 2.8515, 7.4135", \
+                        "0.027228, 0.062278, 0.15396, 0.39647, 1.0403, 2.7501, 7.3121");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.33821, 0.35676, 0.39685, 0.48475, 0.69897, 1.2643, 2.7735", \
-                        "0.33986, 0.35837, 0.39838, 0.48630, 0.70062, 1.2659, 2.7752", \
-                        "0.35495, 0.37335, 0.41329, 0.50116, 0.71544, 1.2807, 2.7901", \
-                        "0.40087, 0.41924, 0.45909, 0.54701, 0.76130, 1.3266, 2.8359", \
-                        "0.51439, 0.53277, 0.57269, 0.66066, 0.87494, 1.4403, 2.9495", \
-                        "0.78163, 0.79993, 0.83997, 0.92815, 1.1426, 1.7079, 3.2172", \
-                        "1.4033, 1.4216, 1.4618, 1.5504, 1.7652, 2.3306, 3.8397");
+                    values ("0.31556, 0.33279, 0.37126, 0.45808, 0.67261, 1.2403, 2.7560", \
+                        "0.31995, 0.33709, 0.37550, 0.46233, 0.67695, 1.2446, 2.7604", \
+                        "0.33718, 0.35429, 0.39260, 0.47940, 0.69404, 1.2616, 2.7775", \
+                        "0.38433, 0.40143, 0.43980, 0.52667, 0.74121, 1.3088, 2.8247", \
+                        "0.49863, 0.51571, 0.55414, 0.64105, 0.85565, 1.4233, 2.9391", \
+                        "0.76624, 0.78333, 0.82188, 0.90899, 1.1237, 1.6913, 3.2070", \
+                        "1.3880, 1.4052, 1.4440, 1.5314, 1.7464, 2.3140, 3.8298");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10440, 0.15285, 0.28276, 0.62964, 1.5559, 4.0296, 10.635", \
-                        "0.10461, 0.15292, 0.28280, 0.62964, 1.5559, 4.0296, 10.635", \
-                        "0.10464, 0.15306, 0.28283, 0.62961, 1.5560, 4.0296, 10.635", \
-                        "0.10524, 0.15318, 0.28280, 0.62968, 1.5560, 4.0296, 10.635", \
-                        "0.10827, 0.15697, 0.28556, 0.62983, 1.5560, 4.0296, 10.635", \
-                        "0.10819, 0.15697, 0.28773, 0.63417, 1.5572, 4.0296, 10.635", \
-                        "0.11162, 0.15861, 0.28820, 0.63553, 1.5616, 4.0312, 10.635");
+                    values ("0.12027, 0.16991, 0.30280, 0.65809, 1.6071, 4.1414, 10.909", \
+                        "0.12012, 0.16992, 0.30278, 0.65805, 1.6071, 4.1414, 10.909", \
+                        "0.12025, 0.16989, 0.30275, 0.65809, 1.6071, 4.1414, 10.909", \
+                        "0.12113, 0.16997, 0.30281, 0.65810, 1.6071, 4.1414, 10.909", \
+                        "0.12343, 0.17319, 0.30504, 0.65824, 1.6071, 4.1414, 10.909", \
+                        "0.12341, 0.17292, 0.30670, 0.66164, 1.6081, 4.1414, 10.909", \
+                        "0.12645, 0.17474, 0.30691, 0.66269, 1.6114, 4.1426, 10.909");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067472, 0.082752, 0.12160, 0.22366, 0.50846, 1.2909, 3.3886", \
-                        "0.067472, 0.082770, 0.12163, 0.22375, 0.50845, 1.2909, 3.3884", \
-                        "0.067539, 0.082771, 0.12168, 0.22377, 0.50834, 1.2910, 3.3885", \
-                        "0.067430, 0.082745, 0.12170, 0.22371, 0.50838, 1.2909, 3.3885", \
-                        "0.067418, 0.082847, 0.12173, 0.22372, 0.50834, 1.2909, 3.3885", \
-                        "0.067649, 0.083165, 0.12192, 0.22375, 0.50848, 1.2910, 3.3884", \
-                        "0.068451, 0.083703, 0.12234, 0.22394, 0.50845, 1.2909, 3.3886");
+                    values ("0.070344, 0.085286, 0.12403, 0.22677, 0.51364, 1.3011, 3.4104", \
+                        "0.070327, 0.085319, 0.12402, 0.22676, 0.51377, 1.3011, 3.4104", \
+                        "0.070194, 0.085265, 0.12405, 0.22669, 0.51376, 1.3011, 3.4105", \
+                        "0.070084, 0.085357, 0.12404, 0.22674, 0.51375, 1.3011, 3.4105", \
+                        "0.070193, 0.085420, 0.12405, 0.22674, 0.51379, 1.3011, 3.4106", \
+                        "0.070665, 0.085616, 0.12419, 0.22671, 0.51376, 1.3010, 3.4106", \
+                        "0.071244, 0.086176, 0.12452, 0.22684, 0.51372, 1.3011, 3.4107");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018969;
-            rise_capacitance : 0.0018979;
-            fall_capacitance : 0.0018960;
+            capacitance : 0.0018961;
+            rise_capacitance : 0.0018961;
+            fall_capacitance : 0.0018961;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.058937;
+            max_capacitance : 0.055204;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070360, 0.085639, 0.12458, 0.22693, 0.49958, 1.2279, 3.1727", \
-                        "0.074065, 0.089432, 0.12871, 0.23124, 0.50398, 1.2322, 3.1769", \
-                        "0.082371, 0.097750, 0.13722, 0.24010, 0.51303, 1.2412, 3.1860", \
-                        "0.092015, 0.10774, 0.14745, 0.25068, 0.52395, 1.2522, 3.1969", \
-                        "0.095456, 0.11094, 0.15118, 0.25585, 0.52937, 1.2579, 3.2027", \
-                        "0.075023, 0.090721, 0.13055, 0.23480, 0.51034, 1.2392, 3.1841", \
-                        "-0.024490, -0.0076790, 0.032663, 0.13645, 0.41106, 1.1421, 3.0872");
+                    values ("0.074534, 0.090231, 0.13054, 0.23698, 0.52102, 1.2797, 3.3059", \
+                        "0.078123, 0.093898, 0.13455, 0.24120, 0.52532, 1.2841, 3.3102", \
+                        "0.085637, 0.10136, 0.14236, 0.24939, 0.53370, 1.2924, 3.3186", \
+                        "0.094269, 0.11036, 0.15146, 0.25874, 0.54331, 1.3021, 3.3283", \
+                        "0.096429, 0.11238, 0.15383, 0.26227, 0.54706, 1.3061, 3.3323", \
+                        "0.073798, 0.089757, 0.13093, 0.23896, 0.52539, 1.2846, 3.3110", \
+                        "-0.030166, -0.013277, 0.028329, 0.13592, 0.42177, 1.1826, 3.2091");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14743, 0.15743, 0.17937, 0.22865, 0.35127, 0.67619, 1.5437", \
-                        "0.15310, 0.16305, 0.18499, 0.23427, 0.35689, 0.68181, 1.5494", \
-                        "0.17051, 0.18044, 0.20234, 0.25162, 0.37426, 0.69921, 1.5668", \
-                        "0.21507, 0.22496, 0.24688, 0.29622, 0.41891, 0.74380, 1.6114", \
-                        "0.32109, 0.33095, 0.35290, 0.40239, 0.52521, 0.85016, 1.7177", \
-                        "0.56829, 0.57828, 0.60040, 0.65013, 0.77313, 1.0982, 1.9657", \
-                        "1.0974, 1.1100, 1.1359, 1.1897, 1.3147, 1.6394, 2.5068");
+                    values ("0.14132, 0.15073, 0.17201, 0.22102, 0.34416, 0.67093, 1.5437", \
+                        "0.14797, 0.15735, 0.17862, 0.22764, 0.35076, 0.67759, 1.5503", \
+                        "0.16614, 0.17552, 0.19679, 0.24580, 0.36899, 0.69574, 1.5685", \
+                        "0.21110, 0.22045, 0.24176, 0.29087, 0.41406, 0.74080, 1.6135", \
+                        "0.31722, 0.32657, 0.34797, 0.39723, 0.52054, 0.84740, 1.7200", \
+                        "0.56383, 0.57337, 0.59499, 0.64449, 0.76803, 1.0949, 1.9676", \
+                        "1.0879, 1.0998, 1.1250, 1.1785, 1.3041, 1.6307, 2.5033");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045084, 0.065728, 0.12094, 0.26902, 0.66414, 1.7195, 4.5375", \
-                        "0.045021, 0.065566, 0.12092, 0.26906, 0.66418, 1.7195, 4.5375", \
-                        "0.045141, 0.065581, 0.12095, 0.26900, 0.66417, 1.7195, 4.5375", \
-                        "0.046742, 0.067105, 0.12174, 0.26896, 0.66412, 1.7195, 4.5374", \
-                        "0.047442, 0.067924, 0.12343, 0.27084, 0.66426, 1.7194, 4.5375", \
-                        "0.050030, 0.069724, 0.12383, 0.27181, 0.66663, 1.7199, 4.5376", \
-                        "0.059364, 0.076544, 0.12704, 0.27247, 0.66764, 1.7223, 4.5379");
+                    values ("0.052756, 0.074067, 0.13164, 0.28578, 0.69709, 1.7958, 4.7298", \
+                        "0.052714, 0.073947, 0.13165, 0.28566, 0.69704, 1.7958, 4.7298", \
+                        "0.052701, 0.074175, 0.13167, 0.28574, 0.69710, 1.7957, 4.7298", \
+                        "0.053892, 0.075214, 0.13230, 0.28571, 0.69709, 1.7958, 4.7299", \
+                        "0.054514, 0.075993, 0.13358, 0.28716, 0.69718, 1.7958, 4.7299", \
+                        "0.057043, 0.077523, 0.13399, 0.28782, 0.69904, 1.7961, 4.7298", \
+                        "0.065061, 0.083499, 0.13686, 0.28839, 0.69985, 1.7980, 4.7301");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031951, 0.040611, 0.062529, 0.12075, 0.28239, 0.72331, 1.9035", \
-                        "0.031937, 0.040571, 0.062526, 0.12075, 0.28240, 0.72336, 1.9035", \
-                        "0.031965, 0.040608, 0.062555, 0.12076, 0.28238, 0.72335, 1.9032", \
-                        "0.031998, 0.040627, 0.062594, 0.12076, 0.28240, 0.72329, 1.9033", \
-                        "0.032179, 0.040819, 0.062719, 0.12081, 0.28237, 0.72337, 1.9035", \
-                        "0.033243, 0.041755, 0.063302, 0.12099, 0.28238, 0.72337, 1.9033", \
-                        "0.046948, 0.055159, 0.075367, 0.12991, 0.28562, 0.72351, 1.9031");
+                    values ("0.034669, 0.043246, 0.065311, 0.12411, 0.28751, 0.73287, 1.9246", \
+                        "0.034665, 0.043252, 0.065322, 0.12415, 0.28751, 0.73288, 1.9246", \
+                        "0.034692, 0.043256, 0.065312, 0.12415, 0.28752, 0.73280, 1.9247", \
+                        "0.034728, 0.043329, 0.065345, 0.12414, 0.28750, 0.73289, 1.9246", \
+                        "0.034900, 0.043437, 0.065412, 0.12411, 0.28747, 0.73276, 1.9246", \
+                        "0.036145, 0.044427, 0.066082, 0.12436, 0.28749, 0.73287, 1.9247", \
+                        "0.049346, 0.057677, 0.077939, 0.13316, 0.29085, 0.73298, 1.9247");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0023858, 0.0030200, 0.0046463, 0.0089332, 0.020376, 0.050941, 0.13227", \
-                        "0.0023389, 0.0029764, 0.0046168, 0.0089140, 0.020361, 0.050924, 0.13225", \
-                        "0.0022641, 0.0029016, 0.0045555, 0.0088724, 0.020331, 0.050889, 0.13222", \
-                        "0.0021615, 0.0027980, 0.0044564, 0.0087843, 0.020258, 0.050826, 0.13214", \
-                        "0.0020349, 0.0026648, 0.0043161, 0.0086587, 0.020157, 0.050728, 0.13210", \
-                        "0.0019090, 0.0025361, 0.0041788, 0.0085253, 0.020028, 0.050635, 0.13206", \
-                        "0.0018153, 0.0024368, 0.0040771, 0.0084156, 0.019920, 0.050540, 0.13208");
+                    values ("0.0022427, 0.0028641, 0.0044816, 0.0087626, 0.020203, 0.050762, 0.13190", \
+                        "0.0021912, 0.0028179, 0.0044505, 0.0087431, 0.020188, 0.050746, 0.13188", \
+                        "0.0021207, 0.0027499, 0.0043938, 0.0087036, 0.020156, 0.050715, 0.13186", \
+                        "0.0020318, 0.0026592, 0.0043059, 0.0086306, 0.020096, 0.050661, 0.13182", \
+                        "0.0019246, 0.0025483, 0.0041928, 0.0085252, 0.020008, 0.050584, 0.13178", \
+                        "0.0018194, 0.0024407, 0.0040796, 0.0084126, 0.019907, 0.050501, 0.13179", \
+                        "0.0017403, 0.0023571, 0.0039931, 0.0083233, 0.019819, 0.050429, 0.13187");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0061181, 0.0055742, 0.0040347, -0.00021872, -0.011666, -0.042243, -0.12389", \
-                        "0.0059599, 0.0054164, 0.0038743, -0.00037890, -0.011829, -0.042382, -0.12406", \
-                        "0.0058208, 0.0052731, 0.0037301, -0.00052084, -0.011951, -0.042544, -0.12423", \
-                        "0.0057166, 0.0051684, 0.0036256, -0.00061680, -0.012057, -0.042651, -0.12427", \
-                        "0.0056303, 0.0050714, 0.0035239, -0.00071608, -0.012137, -0.042706, -0.12435", \
-                        "0.0055201, 0.0049569, 0.0034150, -0.00080162, -0.012203, -0.042755, -0.12440", \
-                        "0.0054382, 0.0048703, 0.0033224, -0.00089020, -0.012273, -0.042809, -0.12444");
+                    values ("0.0058051, 0.0052415, 0.0036748, -0.00059893, -0.012051, -0.042631, -0.12428", \
+                        "0.0057073, 0.0051431, 0.0035763, -0.00069554, -0.012147, -0.042726, -0.12437", \
+                        "0.0056156, 0.0050503, 0.0034841, -0.00078558, -0.012236, -0.042815, -0.12446", \
+                        "0.0055423, 0.0049753, 0.0034113, -0.00085245, -0.012299, -0.042878, -0.12453", \
+                        "0.0054661, 0.0048969, 0.0033379, -0.00091193, -0.012348, -0.042920, -0.12456", \
+                        "0.0053832, 0.0048121, 0.0032559, -0.00097747, -0.012391, -0.042954, -0.12459", \
+                        "0.0053166, 0.0047417, 0.0031830, -0.0010441, -0.012440, -0.042985, -0.12462");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070360, 0.085639, 0.12458, 0.22693, 0.49958, 1.2279, 3.1727", \
-                        "0.074065, 0.089432, 0.12871, 0.23124, 0.50398, 1.2322, 3.1769", \
-                        "0.082371, 0.097750, 0.13722, 0.24010, 0.51303, 1.2412, 3.1860", \
-                        "0.092015, 0.10774, 0.14745, 0.25068, 0.52395, 1.2522, 3.1969", \
-                        "0.095456, 0.11094, 0.15118, 0.25585, 0.52937, 1.2579, 3.2027", \
-                        "0.075023, 0.090721, 0.13055, 0.23480, 0.51034, 1.2392, 3.1841", \
-                        "-0.024490, -0.0076790, 0.032663, 0.13645, 0.41106, 1.1421, 3.0872");
+                    values ("0.074534, 0.090231, 0.13054, 0.23698, 0.52102, 1.2797, 3.3059", \
+                        "0.078123, 0.093898, 0.13455, 0.24120, 0.52532, 1.2841, 3.3102", \
+                        "0.085637, 0.10136, 0.14236, 0.24939, 0.53370, 1.2924, 3.3186", \
+                        "0.094269, 0.11036, 0.15146, 0.25874, 0.54331, 1.3021, 3.3283", \
+                        "0.096429, 0.11238, 0.15383, 0.26227, 0.54706, 1.3061, 3.3323", \
+                        "0.073798, 0.089757, 0.13093, 0.23896, 0.52539, 1.2846, 3.3110", \
+                        "-0.030166, -0.013277, 0.028329, 0.13592, 0.42177, 1.1826, 3.2091");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14743, 0.15743, 0.17937, 0.22865, 0.35127, 0.67619, 1.5437", \
-                        "0.15310, 0.16305, 0.18499, 0.23427, 0.35689, 0.68181, 1.5494", \
-                        "0.17051, 0.18044, 0.20234, 0.25162, 0.37426, 0.69921, 1.5668", \
-                        "0.21507, 0.22496, 0.24688, 0.29622, 0.41891, 0.74380, 1.6114", \
-                        "0.32109, 0.33095, 0.35290, 0.40239, 0.52521, 0.85016, 1.7177", \
-                        "0.56829, 0.57828, 0.60040, 0.65013, 0.77313, 1.0982, 1.9657", \
-                        "1.0974, 1.1100, 1.1359, 1.1897, 1.3147, 1.6394, 2.5068");
+                    values ("0.14132, 0.15073, 0.17201, 0.22102, 0.34416, 0.67093, 1.5437", \
+                        "0.14797, 0.15735, 0.17862, 0.22764, 0.35076, 0.67759, 1.5503", \
+                        "0.16614, 0.17552, 0.19679, 0.24580, 0.36899, 0.69574, 1.5685", \
+                        "0.21110, 0.22045, 0.24176, 0.29087, 0.41406, 0.74080, 1.6135", \
+                        "0.31722, 0.32657, 0.34797, 0.39723, 0.52054, 0.84740, 1.7200", \
+                        "0.56383, 0.57337, 0.59499, 0.64449, 0.76803, 1.0949, 1.9676", \
+                        "1.0879, 1.0998, 1.1250, 1.1785, 1.3041, 1.6307, 2.5033");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045084, 0.065728, 0.12094, 0.26902, 0.66414, 1.7195, 4.5375", \
-                        "0.045021, 0.065566, 0.12092, 0.26906, 0.66418, 1.7195, 4.5375", \
-                        "0.045141, 0.065581, 0.12095, 0.26900, 0.66417, 1.7195, 4.5375", \
-                        "0.046742, 0.067105, 0.12174, 0.26896, 0.66412, 1.7195, 4.5374", \
-                        "0.047442, 0.067924, 0.12343, 0.27084, 0.66426, 1.7194, 4.5375", \
-                        "0.050030, 0.069724, 0.12383, 0.27181, 0.66663, 1.7199, 4.5376", \
-                        "0.059364, 0.076544, 0.12704, 0.27247, 0.66764, 1.7223, 4.5379");
+                    values ("0.052756, 0.074067, 0.13164, 0.28578, 0.69709, 1.7958, 4.7298", \
+                        "0.052714, 0.073947, 0.13165, 0.28566, 0.69704, 1.7958, 4.7298", \
+                        "0.052701, 0.074175, 0.13167, 0.28574, 0.69710, 1.7957, 4.7298", \
+                        "0.053892, 0.075214, 0.13230, 0.28571, 0.69709, 1.7958, 4.7299", \
+                        "0.054514, 0.075993, 0.13358, 0.28716, 0.69718, 1.7958, 4.7299", \
+                        "0.057043, 0.077523, 0.13399, 0.28782, 0.69904, 1.7961, 4.7298", \
+                        "0.065061, 0.083499, 0.13686, 0.28839, 0.69985, 1.7980, 4.7301");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031951, 0.040611, 0.062529, 0.12075, 0.28239, 0.72331, 1.9035", \
-                        "0.031937, 0.040571, 0.062526, 0.12075, 0.28240, 0.72336, 1.9035", \
-                        "0.031965, 0.040608, 0.062555, 0.12076, 0.28238, 0.72335, 1.9032", \
-                        "0.031998, 0.040627, 0.062594, 0.12076, 0.28240, 0.72329, 1.9033", \
-                        "0.032179, 0.040819, 0.062719, 0.12081, 0.28237, 0.72337, 1.9035", \
-                        "0.033243, 0.041755, 0.063302, 0.12099, 0.28238, 0.72337, 1.9033", \
-                        "0.046948, 0.055159, 0.075367, 0.12991, 0.28562, 0.72351, 1.9031");
+                    values ("0.034669, 0.043246, 0.065311, 0.12411, 0.28751, 0.73287, 1.9246", \
+                        "0.034665, 0.043252, 0.065322, 0.12415, 0.28751, 0.73288, 1.9246", \
+                        "0.034692, 0.043256, 0.065312, 0.12415, 0.28752, 0.73280, 1.9247", \
+                        "0.034728, 0.043329, 0.065345, 0.12414, 0.28750, 0.73289, 1.9246", \
+                        "0.034900, 0.043437, 0.065412, 0.12411, 0.28747, 0.73276, 1.9246", \
+                        "0.036145, 0.044427, 0.066082, 0.12436, 0.28749, 0.73287, 1.9247", \
+                        "0.049346, 0.057677, 0.077939, 0.13316, 0.29085, 0.73298, 1.9247");
                 }
             }
         }

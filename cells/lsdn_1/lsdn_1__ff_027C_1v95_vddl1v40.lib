@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0019730;
-            rise_capacitance : 0.0019743;
-            fall_capacitance : 0.0019717;
+            capacitance : 0.0019567;
+            rise_capacitance : 0.0019568;
+            fall_capacitance : 0.0019565;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.094606;
+            max_capacitance : 0.087714;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054332, 0.064337, 0.089499, 0.15494, 0.32845, 0.79152, 2.0282", \
-                        "0.058203, 0.068137, 0.093484, 0.15903, 0.33259, 0.79565, 2.0324", \
-                        "0.066437, 0.076345, 0.10176, 0.16751, 0.34129, 0.80445, 2.0411", \
-                        "0.075819, 0.085967, 0.11174, 0.17780, 0.35176, 0.81505, 2.0518", \
-                        "0.079703, 0.089906, 0.11558, 0.18220, 0.35693, 0.82038, 2.0572", \
-                        "0.058859, 0.069870, 0.095893, 0.16213, 0.33720, 0.80157, 2.0383", \
-                        "-0.044301, -0.030391, -0.0013882, 0.065193, 0.23969, 0.70408, 1.9419");
+                    values ("0.056834, 0.067138, 0.093435, 0.16192, 0.34421, 0.83074, 2.1300", \
+                        "0.060615, 0.070910, 0.097390, 0.16610, 0.34837, 0.83491, 2.1342", \
+                        "0.068325, 0.078615, 0.10516, 0.17411, 0.35660, 0.84320, 2.1425", \
+                        "0.076883, 0.087358, 0.11417, 0.18336, 0.36601, 0.85272, 2.1520", \
+                        "0.079616, 0.090083, 0.11680, 0.18649, 0.36972, 0.85654, 2.1559", \
+                        "0.056717, 0.067786, 0.094812, 0.16422, 0.34776, 0.83530, 2.1347", \
+                        "-0.049948, -0.036435, -0.0069721, 0.062777, 0.24591, 0.73354, 2.0337");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.093184, 0.10040, 0.11641, 0.15262, 0.24351, 0.48454, 1.1283", \
-                        "0.099233, 0.10645, 0.12244, 0.15866, 0.24956, 0.49056, 1.1343", \
-                        "0.11569, 0.12287, 0.13885, 0.17508, 0.26602, 0.50707, 1.1508", \
-                        "0.15620, 0.16336, 0.17933, 0.21564, 0.30667, 0.54774, 1.1915", \
-                        "0.25129, 0.25849, 0.27460, 0.31111, 0.40223, 0.64346, 1.2872", \
-                        "0.44556, 0.45435, 0.47281, 0.51181, 0.60406, 0.84520, 1.4888", \
-                        "0.82320, 0.83534, 0.85934, 0.90446, 1.0000, 1.2428, 1.8861");
+                    values ("0.090734, 0.097637, 0.11326, 0.14940, 0.24083, 0.48348, 1.1317", \
+                        "0.097297, 0.10418, 0.11982, 0.15599, 0.24740, 0.49013, 1.1383", \
+                        "0.11414, 0.12101, 0.13664, 0.17283, 0.26426, 0.50702, 1.1552", \
+                        "0.15481, 0.16166, 0.17735, 0.21364, 0.30519, 0.54792, 1.1961", \
+                        "0.24964, 0.25660, 0.27243, 0.30892, 0.40056, 0.64344, 1.2917", \
+                        "0.44173, 0.45001, 0.46804, 0.50694, 0.59974, 0.84250, 1.4907", \
+                        "0.81545, 0.82680, 0.84984, 0.89435, 0.99024, 1.2346, 1.8825");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028715, 0.041618, 0.076263, 0.16925, 0.41761, 1.0805, 2.8511", \
-                        "0.028820, 0.041568, 0.076145, 0.16919, 0.41757, 1.0806, 2.8513", \
-                        "0.028830, 0.041689, 0.076242, 0.16913, 0.41760, 1.0805, 2.8512", \
-                        "0.030317, 0.043061, 0.077136, 0.16943, 0.41745, 1.0807, 2.8514", \
-                        "0.032217, 0.044250, 0.077998, 0.17076, 0.41837, 1.0807, 2.8513", \
-                        "0.037864, 0.048705, 0.080103, 0.17113, 0.41962, 1.0817, 2.8513", \
-                        "0.053281, 0.062548, 0.088870, 0.17373, 0.41985, 1.0831, 2.8524");
+                    values ("0.033968, 0.047416, 0.083969, 0.18189, 0.44353, 1.1419, 3.0073", \
+                        "0.033972, 0.047422, 0.083876, 0.18193, 0.44344, 1.1419, 3.0074", \
+                        "0.034099, 0.047490, 0.083962, 0.18195, 0.44335, 1.1421, 3.0074", \
+                        "0.035244, 0.048624, 0.084725, 0.18207, 0.44349, 1.1421, 3.0073", \
+                        "0.036877, 0.049699, 0.085433, 0.18319, 0.44412, 1.1420, 3.0073", \
+                        "0.041827, 0.053473, 0.087207, 0.18345, 0.44501, 1.1428, 3.0074", \
+                        "0.056284, 0.065967, 0.094740, 0.18541, 0.44533, 1.1441, 3.0080");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021736, 0.027959, 0.044041, 0.087053, 0.20639, 0.53067, 1.3982", \
-                        "0.021742, 0.027981, 0.044049, 0.087053, 0.20640, 0.53074, 1.3980", \
-                        "0.021767, 0.028026, 0.044070, 0.087066, 0.20642, 0.53073, 1.3982", \
-                        "0.021849, 0.028114, 0.044168, 0.087087, 0.20641, 0.53078, 1.3982", \
-                        "0.022682, 0.028830, 0.044608, 0.087236, 0.20643, 0.53078, 1.3980", \
-                        "0.030768, 0.036754, 0.051751, 0.092408, 0.20810, 0.53083, 1.3982", \
-                        "0.046982, 0.053707, 0.068644, 0.10559, 0.21509, 0.53363, 1.3985");
+                    values ("0.023975, 0.030300, 0.046606, 0.090240, 0.21123, 0.53999, 1.4195", \
+                        "0.024032, 0.030260, 0.046579, 0.090237, 0.21123, 0.54008, 1.4190", \
+                        "0.024026, 0.030310, 0.046569, 0.090233, 0.21125, 0.54007, 1.4195", \
+                        "0.024126, 0.030412, 0.046640, 0.090249, 0.21121, 0.54008, 1.4192", \
+                        "0.025015, 0.031098, 0.047080, 0.090399, 0.21128, 0.54007, 1.4192", \
+                        "0.032877, 0.038716, 0.053979, 0.095474, 0.21301, 0.54011, 1.4192", \
+                        "0.048786, 0.055202, 0.069727, 0.10765, 0.21939, 0.54269, 1.4196");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0035738, 0.0044600, 0.0067112, 0.012567, 0.028159, 0.069771, 0.18089", \
-                        "0.0034852, 0.0043677, 0.0066287, 0.012510, 0.028101, 0.069714, 0.18083", \
-                        "0.0033275, 0.0042019, 0.0064735, 0.012381, 0.027997, 0.069610, 0.18073", \
-                        "0.0031264, 0.0039983, 0.0062682, 0.012187, 0.027829, 0.069462, 0.18059", \
-                        "0.0029405, 0.0037987, 0.0060570, 0.011988, 0.027652, 0.069311, 0.18044", \
-                        "0.0028107, 0.0036650, 0.0059079, 0.011828, 0.027500, 0.069184, 0.18035", \
-                        "0.0027805, 0.0036217, 0.0058511, 0.011760, 0.027431, 0.069132, 0.18031");
+                    values ("0.0034217, 0.0042894, 0.0065196, 0.012369, 0.027949, 0.069561, 0.18067", \
+                        "0.0033326, 0.0041993, 0.0064420, 0.012311, 0.027897, 0.069510, 0.18062", \
+                        "0.0031894, 0.0040534, 0.0063061, 0.012199, 0.027803, 0.069421, 0.18054", \
+                        "0.0030220, 0.0038806, 0.0061314, 0.012040, 0.027667, 0.069296, 0.18042", \
+                        "0.0028608, 0.0037133, 0.0059570, 0.011869, 0.027518, 0.069168, 0.18029", \
+                        "0.0027549, 0.0035990, 0.0058355, 0.011743, 0.027401, 0.069072, 0.18022", \
+                        "0.0027395, 0.0035772, 0.0058003, 0.011698, 0.027351, 0.069039, 0.18021");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0079241, 0.0071919, 0.0051164, -0.00065193, -0.016217, -0.057830, -0.16896", \
-                        "0.0077370, 0.0070025, 0.0049259, -0.00083986, -0.016403, -0.058017, -0.16914", \
-                        "0.0075655, 0.0068265, 0.0047464, -0.0010149, -0.016576, -0.058209, -0.16935", \
-                        "0.0074167, 0.0066654, 0.0045897, -0.0011561, -0.016694, -0.058292, -0.16948", \
-                        "0.0072634, 0.0065065, 0.0044272, -0.0013020, -0.016811, -0.058387, -0.16951", \
-                        "0.0071638, 0.0063958, 0.0043023, -0.0014120, -0.016888, -0.058443, -0.16955", \
-                        "0.0071595, 0.0063819, 0.0042703, -0.0014495, -0.016906, -0.058425, -0.16950");
+                    values ("0.0075248, 0.0067651, 0.0046440, -0.0011616, -0.016742, -0.058361, -0.16949", \
+                        "0.0074062, 0.0066450, 0.0045255, -0.0012766, -0.016856, -0.058475, -0.16960", \
+                        "0.0072893, 0.0065255, 0.0044072, -0.0013879, -0.016963, -0.058580, -0.16971", \
+                        "0.0071754, 0.0064081, 0.0042948, -0.0014833, -0.017044, -0.058654, -0.16978", \
+                        "0.0070544, 0.0062841, 0.0041765, -0.0015764, -0.017108, -0.058703, -0.16983", \
+                        "0.0069788, 0.0062015, 0.0040895, -0.0016507, -0.017152, -0.058727, -0.16984", \
+                        "0.0069890, 0.0062049, 0.0040819, -0.0016586, -0.017142, -0.058688, -0.16978");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054332, 0.064337, 0.089499, 0.15494, 0.32845, 0.79152, 2.0282", \
-                        "0.058203, 0.068137, 0.093484, 0.15903, 0.33259, 0.79565, 2.0324", \
-                        "0.066437, 0.076345, 0.10176, 0.16751, 0.34129, 0.80445, 2.0411", \
-                        "0.075819, 0.085967, 0.11174, 0.17780, 0.35176, 0.81505, 2.0518", \
-                        "0.079703, 0.089906, 0.11558, 0.18220, 0.35693, 0.82038, 2.0572", \
-                        "0.058859, 0.069870, 0.095893, 0.16213, 0.33720, 0.80157, 2.0383", \
-                        "-0.044301, -0.030391, -0.0013882, 0.065193, 0.23969, 0.70408, 1.9419");
+                    values ("0.056834, 0.067138, 0.093435, 0.16192, 0.34421, 0.83074, 2.1300", \
+                        "0.060615, 0.070910, 0.097390, 0.16610, 0.34837, 0.83491, 2.1342", \
+                        "0.068325, 0.078615, 0.10516, 0.17411, 0.35660, 0.84320, 2.1425", \
+                        "0.076883, 0.087358, 0.11417, 0.18336, 0.36601, 0.85272, 2.1520", \
+                        "0.079616, 0.090083, 0.11680, 0.18649, 0.36972, 0.85654, 2.1559", \
+                        "0.056717, 0.067786, 0.094812, 0.16422, 0.34776, 0.83530, 2.1347", \
+                        "-0.049948, -0.036435, -0.0069721, 0.062777, 0.24591, 0.73354, 2.0337");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.093184, 0.10040, 0.11641, 0.15262, 0.24351, 0.48454, 1.1283", \
-                        "0.099233, 0.10645, 0.12244, 0.15866, 0.24956, 0.49056, 1.1343", \
-                        "0.11569, 0.12287, 0.13885, 0.17508, 0.26602, 0.50707, 1.1508", \
-                        "0.15620, 0.16336, 0.17933, 0.21564, 0.30667, 0.54774, 1.1915", \
-                        "0.25129, 0.25849, 0.27460, 0.31111, 0.40223, 0.64346, 1.2872", \
-                        "0.44556, 0.45435, 0.47281, 0.51181, 0.60406, 0.84520, 1.4888", \
-                        "0.82320, 0.83534, 0.85934, 0.90446, 1.0000, 1.2428, 1.8861");
+                    values ("0.090734, 0.097637, 0.11326, 0.14940, 0.24083, 0.48348, 1.1317", \
+                        "0.097297, 0.10418, 0.11982, 0.15599, 0.24740, 0.49013, 1.1383", \
+                        "0.11414, 0.12101, 0.13664, 0.17283, 0.26426, 0.50702, 1.1552", \
+                        "0.15481, 0.16166, 0.17735, 0.21364, 0.30519, 0.54792, 1.1961", \
+                        "0.24964, 0.25660, 0.27243, 0.30892, 0.40056, 0.64344, 1.2917", \
+                        "0.44173, 0.45001, 0.46804, 0.50694, 0.59974, 0.84250, 1.4907", \
+                        "0.81545, 0.82680, 0.84984, 0.89435, 0.99024, 1.2346, 1.8825");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028715, 0.041618, 0.076263, 0.16925, 0.41761, 1.0805, 2.8511", \
-                        "0.028820, 0.041568, 0.076145, 0.16919, 0.41757, 1.0806, 2.8513", \
-                        "0.028830, 0.041689, 0.076242, 0.16913, 0.41760, 1.0805, 2.8512", \
-                        "0.030317, 0.043061, 0.077136, 0.16943, 0.41745, 1.0807, 2.8514", \
-                        "0.032217, 0.044250, 0.077998, 0.17076, 0.41837, 1.0807, 2.8513", \
-                        "0.037864, 0.048705, 0.080103, 0.17113, 0.41962, 1.0817, 2.8513", \
-                        "0.053281, 0.062548, 0.088870, 0.17373, 0.41985, 1.0831, 2.8524");
+                    values ("0.033968, 0.047416, 0.083969, 0.18189, 0.44353, 1.1419, 3.0073", \
+                        "0.033972, 0.047422, 0.083876, 0.18193, 0.44344, 1.1419, 3.0074", \
+                        "0.034099, 0.047490, 0.083962, 0.18195, 0.44335, 1.1421, 3.0074", \
+                        "0.035244, 0.048624, 0.084725, 0.18207, 0.44349, 1.1421, 3.0073", \
+                        "0.036877, 0.049699, 0.085433, 0.18319, 0.44412, 1.1420, 3.0073", \
+                        "0.041827, 0.053473, 0.087207, 0.18345, 0.44501, 1.1428, 3.0074", \
+                        "0.056284, 0.065967, 0.094740, 0.18541, 0.44533, 1.1441, 3.0080");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021736, 0.027959, 0.044041, 0.087053, 0.20639, 0.53067, 1.3982", \
-                        "0.021742, 0.027981, 0.044049, 0.087053, 0.20640, 0.53074, 1.3980", \
-                        "0.021767, 0.028026, 0.044070, 0.087066, 0.20642, 0.53073, 1.3982", \
-                        "0.021849, 0.028114, 0.044168, 0.087087, 0.20641, 0.53078, 1.3982", \
-                        "0.022682, 0.028830, 0.044608, 0.087236, 0.20643, 0.53078, 1.3980", \
-                        "0.030768, 0.036754, 0.051751, 0.092408, 0.20810, 0.53083, 1.3982", \
-                        "0.046982, 0.053707, 0.068644, 0.10559, 0.21509, 0.53363, 1.3985");
+                    values ("0.023975, 0.030300, 0.046606, 0.090240, 0.21123, 0.53999, 1.4195", \
+                        "0.024032, 0.030260, 0.046579, 0.090237, 0.21123, 0.54008, 1.4190", \
+                        "0.024026, 0.030310, 0.046569, 0.090233, 0.21125, 0.54007, 1.4195", \
+                        "0.024126, 0.030412, 0.046640, 0.090249, 0.21121, 0.54008, 1.4192", \
+                        "0.025015, 0.031098, 0.047080, 0.090399, 0.21128, 0.54007, 1.4192", \
+                        "0.032877, 0.038716, 0.053979, 0.095474, 0.21301, 0.54011, 1.4192", \
+                        "0.048786, 0.055202, 0.069727, 0.10765, 0.21939, 0.54269, 1.4196");
                 }
             }
         }

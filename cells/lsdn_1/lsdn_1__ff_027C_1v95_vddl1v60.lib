@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020648;
-            rise_capacitance : 0.0020649;
-            fall_capacitance : 0.0020647;
+            capacitance : 0.0020350;
+            rise_capacitance : 0.0020350;
+            fall_capacitance : 0.0020349;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12587;
+            max_capacitance : 0.11591;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047662, 0.055400, 0.074869, 0.12483, 0.25689, 0.60891, 1.5490", \
-                        "0.051449, 0.059141, 0.078606, 0.12868, 0.26076, 0.61290, 1.5530", \
-                        "0.059621, 0.067279, 0.086699, 0.13698, 0.26923, 0.62138, 1.5615", \
-                        "0.069149, 0.076974, 0.096639, 0.14711, 0.27964, 0.63192, 1.5720", \
-                        "0.073321, 0.081540, 0.10132, 0.15184, 0.28499, 0.63741, 1.5777", \
-                        "0.052805, 0.062533, 0.083646, 0.13415, 0.26704, 0.62031, 1.5606", \
-                        "-0.045367, -0.032053, -0.0056711, 0.047231, 0.17962, 0.53255, 1.4737");
+                    values ("0.049302, 0.057335, 0.077688, 0.13022, 0.26943, 0.64080, 1.6324", \
+                        "0.053107, 0.061130, 0.081501, 0.13414, 0.27343, 0.64483, 1.6364", \
+                        "0.060893, 0.068866, 0.089239, 0.14211, 0.28151, 0.65302, 1.6446", \
+                        "0.069702, 0.077784, 0.098327, 0.15143, 0.29102, 0.66257, 1.6542", \
+                        "0.072861, 0.081234, 0.10188, 0.15503, 0.29511, 0.66684, 1.6585", \
+                        "0.050806, 0.060409, 0.082080, 0.13521, 0.27527, 0.64757, 1.6393", \
+                        "-0.049549, -0.036813, -0.010660, 0.044428, 0.18422, 0.55622, 1.5487");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069782, 0.075701, 0.088871, 0.11881, 0.19423, 0.39445, 0.92873", \
-                        "0.075346, 0.081246, 0.094410, 0.12438, 0.19977, 0.39993, 0.93437", \
-                        "0.089954, 0.095807, 0.10896, 0.13896, 0.21440, 0.41458, 0.94898", \
-                        "0.12546, 0.13132, 0.14449, 0.17457, 0.25018, 0.45040, 0.98488", \
-                        "0.19867, 0.20530, 0.21964, 0.25090, 0.32673, 0.52702, 1.0614", \
-                        "0.33019, 0.33877, 0.35614, 0.39047, 0.46815, 0.66906, 1.2033", \
-                        "0.57351, 0.58508, 0.60821, 0.65006, 0.73202, 0.93343, 1.4685");
+                    values ("0.068588, 0.074266, 0.087178, 0.11713, 0.19305, 0.39474, 0.93316", \
+                        "0.074479, 0.080144, 0.093063, 0.12304, 0.19896, 0.40066, 0.93916", \
+                        "0.089331, 0.094968, 0.10789, 0.13792, 0.21393, 0.41557, 0.95411", \
+                        "0.12496, 0.13060, 0.14357, 0.17372, 0.24979, 0.45156, 0.99001", \
+                        "0.19734, 0.20370, 0.21776, 0.24908, 0.32542, 0.52719, 1.0656", \
+                        "0.32747, 0.33559, 0.35228, 0.38632, 0.46444, 0.66683, 1.2052", \
+                        "0.56893, 0.57978, 0.60181, 0.64273, 0.72471, 0.92756, 1.4668");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022190, 0.031698, 0.057689, 0.12778, 0.31504, 0.81545, 2.1513", \
-                        "0.022174, 0.031715, 0.057686, 0.12778, 0.31514, 0.81544, 2.1513", \
-                        "0.022439, 0.031828, 0.057719, 0.12775, 0.31510, 0.81552, 2.1513", \
-                        "0.023959, 0.033180, 0.058662, 0.12811, 0.31506, 0.81546, 2.1511", \
-                        "0.027301, 0.035661, 0.059738, 0.12898, 0.31593, 0.81535, 2.1510", \
-                        "0.035749, 0.042945, 0.064115, 0.12992, 0.31663, 0.81639, 2.1514", \
-                        "0.051876, 0.059512, 0.078030, 0.13579, 0.31738, 0.81741, 2.1523");
+                    values ("0.026243, 0.036414, 0.063955, 0.13833, 0.33736, 0.86834, 2.2860", \
+                        "0.026241, 0.036346, 0.064070, 0.13842, 0.33714, 0.86820, 2.2861", \
+                        "0.026454, 0.036557, 0.064036, 0.13833, 0.33720, 0.86813, 2.2862", \
+                        "0.027745, 0.037555, 0.064719, 0.13875, 0.33727, 0.86821, 2.2862", \
+                        "0.030507, 0.039686, 0.065823, 0.13931, 0.33803, 0.86828, 2.2860", \
+                        "0.037932, 0.046085, 0.069319, 0.14003, 0.33861, 0.86911, 2.2864", \
+                        "0.053767, 0.061326, 0.081397, 0.14498, 0.33911, 0.86954, 2.2872");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017281, 0.022415, 0.035619, 0.071151, 0.16995, 0.43800, 1.1544", \
-                        "0.017332, 0.022422, 0.035623, 0.071181, 0.16995, 0.43800, 1.1542", \
-                        "0.017358, 0.022479, 0.035638, 0.071176, 0.16999, 0.43797, 1.1542", \
-                        "0.017567, 0.022684, 0.035811, 0.071232, 0.16998, 0.43793, 1.1543", \
-                        "0.021901, 0.026761, 0.039289, 0.073218, 0.17032, 0.43801, 1.1543", \
-                        "0.030995, 0.036209, 0.048171, 0.079866, 0.17398, 0.43902, 1.1545", \
-                        "0.045791, 0.052223, 0.065914, 0.095628, 0.18135, 0.44172, 1.1561");
+                    values ("0.019265, 0.024441, 0.037912, 0.074169, 0.17465, 0.44717, 1.1759", \
+                        "0.019238, 0.024418, 0.037908, 0.074177, 0.17465, 0.44709, 1.1757", \
+                        "0.019276, 0.024474, 0.037904, 0.074150, 0.17464, 0.44707, 1.1755", \
+                        "0.019455, 0.024635, 0.037997, 0.074210, 0.17464, 0.44714, 1.1758", \
+                        "0.023702, 0.028597, 0.041420, 0.076227, 0.17499, 0.44720, 1.1758", \
+                        "0.032559, 0.037547, 0.049682, 0.082320, 0.17854, 0.44817, 1.1755", \
+                        "0.047178, 0.053305, 0.066507, 0.096799, 0.18505, 0.45068, 1.1770");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0048741, 0.0060422, 0.0090269, 0.016727, 0.037099, 0.091461, 0.23661", \
-                        "0.0047165, 0.0058829, 0.0088649, 0.016585, 0.036975, 0.091335, 0.23648", \
-                        "0.0044630, 0.0056074, 0.0085857, 0.016341, 0.036751, 0.091162, 0.23634", \
-                        "0.0042022, 0.0053355, 0.0083001, 0.016069, 0.036516, 0.090925, 0.23608", \
-                        "0.0040464, 0.0051601, 0.0081075, 0.015865, 0.036329, 0.090785, 0.23597", \
-                        "0.0041302, 0.0052214, 0.0081382, 0.015870, 0.036357, 0.090834, 0.23603", \
-                        "0.0047754, 0.0058477, 0.0087316, 0.016427, 0.036903, 0.091394, 0.23663");
+                    values ("0.0047217, 0.0058726, 0.0088205, 0.016494, 0.036857, 0.091215, 0.23636", \
+                        "0.0045816, 0.0057237, 0.0086766, 0.016370, 0.036744, 0.091107, 0.23625", \
+                        "0.0043545, 0.0054879, 0.0084438, 0.016167, 0.036570, 0.090945, 0.23609", \
+                        "0.0041317, 0.0052527, 0.0082038, 0.015939, 0.036369, 0.090767, 0.23592", \
+                        "0.0040056, 0.0051147, 0.0080464, 0.015780, 0.036232, 0.090665, 0.23584", \
+                        "0.0041063, 0.0051968, 0.0081055, 0.015822, 0.036290, 0.090740, 0.23594", \
+                        "0.0047675, 0.0058368, 0.0087091, 0.016386, 0.036838, 0.091303, 0.23653");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0099971, 0.0090389, 0.0063488, -0.0011579, -0.021467, -0.075809, -0.22095", \
-                        "0.0097766, 0.0088193, 0.0061220, -0.0013809, -0.021687, -0.076070, -0.22114", \
-                        "0.0095641, 0.0085865, 0.0058926, -0.0015818, -0.021893, -0.076197, -0.22136", \
-                        "0.0093692, 0.0083850, 0.0056802, -0.0017859, -0.022040, -0.076341, -0.22153", \
-                        "0.0092756, 0.0082753, 0.0055493, -0.0018918, -0.022097, -0.076375, -0.22148", \
-                        "0.0094413, 0.0084080, 0.0056582, -0.0017944, -0.021968, -0.076205, -0.22128", \
-                        "0.010184, 0.0091363, 0.0063485, -0.0011390, -0.021311, -0.075511, -0.22057");
+                    values ("0.0094995, 0.0085076, 0.0057459, -0.0018219, -0.022163, -0.076516, -0.22166", \
+                        "0.0093551, 0.0083607, 0.0056015, -0.0019614, -0.022298, -0.076652, -0.22180", \
+                        "0.0092014, 0.0082032, 0.0054466, -0.0021014, -0.022427, -0.076774, -0.22192", \
+                        "0.0090540, 0.0080487, 0.0053018, -0.0022157, -0.022509, -0.076841, -0.22198", \
+                        "0.0089991, 0.0079845, 0.0052331, -0.0022588, -0.022515, -0.076823, -0.22195", \
+                        "0.0091843, 0.0081534, 0.0053823, -0.0021091, -0.022334, -0.076615, -0.22172", \
+                        "0.0099548, 0.0089059, 0.0061045, -0.0014112, -0.021631, -0.075883, -0.22098");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047662, 0.055400, 0.074869, 0.12483, 0.25689, 0.60891, 1.5490", \
-                        "0.051449, 0.059141, 0.078606, 0.12868, 0.26076, 0.61290, 1.5530", \
-                        "0.059621, 0.067279, 0.086699, 0.13698, 0.26923, 0.62138, 1.5615", \
-                        "0.069149, 0.076974, 0.096639, 0.14711, 0.27964, 0.63192, 1.5720", \
-                        "0.073321, 0.081540, 0.10132, 0.15184, 0.28499, 0.63741, 1.5777", \
-                        "0.052805, 0.062533, 0.083646, 0.13415, 0.26704, 0.62031, 1.5606", \
-                        "-0.045367, -0.032053, -0.0056711, 0.047231, 0.17962, 0.53255, 1.4737");
+                    values ("0.049302, 0.057335, 0.077688, 0.13022, 0.26943, 0.64080, 1.6324", \
+                        "0.053107, 0.061130, 0.081501, 0.13414, 0.27343, 0.64483, 1.6364", \
+                        "0.060893, 0.068866, 0.089239, 0.14211, 0.28151, 0.65302, 1.6446", \
+                        "0.069702, 0.077784, 0.098327, 0.15143, 0.29102, 0.66257, 1.6542", \
+                        "0.072861, 0.081234, 0.10188, 0.15503, 0.29511, 0.66684, 1.6585", \
+                        "0.050806, 0.060409, 0.082080, 0.13521, 0.27527, 0.64757, 1.6393", \
+                        "-0.049549, -0.036813, -0.010660, 0.044428, 0.18422, 0.55622, 1.5487");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069782, 0.075701, 0.088871, 0.11881, 0.19423, 0.39445, 0.92873", \
-                        "0.075346, 0.081246, 0.094410, 0.12438, 0.19977, 0.39993, 0.93437", \
-                        "0.089954, 0.095807, 0.10896, 0.13896, 0.21440, 0.41458, 0.94898", \
-                        "0.12546, 0.13132, 0.14449, 0.17457, 0.25018, 0.45040, 0.98488", \
-                        "0.19867, 0.20530, 0.21964, 0.25090, 0.32673, 0.52702, 1.0614", \
-                        "0.33019, 0.33877, 0.35614, 0.39047, 0.46815, 0.66906, 1.2033", \
-                        "0.57351, 0.58508, 0.60821, 0.65006, 0.73202, 0.93343, 1.4685");
+                    values ("0.068588, 0.074266, 0.087178, 0.11713, 0.19305, 0.39474, 0.93316", \
+                        "0.074479, 0.080144, 0.093063, 0.12304, 0.19896, 0.40066, 0.93916", \
+                        "0.089331, 0.094968, 0.10789, 0.13792, 0.21393, 0.41557, 0.95411", \
+                        "0.12496, 0.13060, 0.14357, 0.17372, 0.24979, 0.45156, 0.99001", \
+                        "0.19734, 0.20370, 0.21776, 0.24908, 0.32542, 0.52719, 1.0656", \
+                        "0.32747, 0.33559, 0.35228, 0.38632, 0.46444, 0.66683, 1.2052", \
+                        "0.56893, 0.57978, 0.60181, 0.64273, 0.72471, 0.92756, 1.4668");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022190, 0.031698, 0.057689, 0.12778, 0.31504, 0.81545, 2.1513", \
-                        "0.022174, 0.031715, 0.057686, 0.12778, 0.31514, 0.81544, 2.1513", \
-                        "0.022439, 0.031828, 0.057719, 0.12775, 0.31510, 0.81552, 2.1513", \
-                        "0.023959, 0.033180, 0.058662, 0.12811, 0.31506, 0.81546, 2.1511", \
-                        "0.027301, 0.035661, 0.059738, 0.12898, 0.31593, 0.81535, 2.1510", \
-                        "0.035749, 0.042945, 0.064115, 0.12992, 0.31663, 0.81639, 2.1514", \
-                        "0.051876, 0.059512, 0.078030, 0.13579, 0.31738, 0.81741, 2.1523");
+                    values ("0.026243, 0.036414, 0.063955, 0.13833, 0.33736, 0.86834, 2.2860", \
+                        "0.026241, 0.036346, 0.064070, 0.13842, 0.33714, 0.86820, 2.2861", \
+                        "0.026454, 0.036557, 0.064036, 0.13833, 0.33720, 0.86813, 2.2862", \
+                        "0.027745, 0.037555, 0.064719, 0.13875, 0.33727, 0.86821, 2.2862", \
+                        "0.030507, 0.039686, 0.065823, 0.13931, 0.33803, 0.86828, 2.2860", \
+                        "0.037932, 0.046085, 0.069319, 0.14003, 0.33861, 0.86911, 2.2864", \
+                        "0.053767, 0.061326, 0.081397, 0.14498, 0.33911, 0.86954, 2.2872");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017281, 0.022415, 0.035619, 0.071151, 0.16995, 0.43800, 1.1544", \
-                        "0.017332, 0.022422, 0.035623, 0.071181, 0.16995, 0.43800, 1.1542", \
-                        "0.017358, 0.022479, 0.035638, 0.071176, 0.16999, 0.43797, 1.1542", \
-                        "0.017567, 0.022684, 0.035811, 0.071232, 0.16998, 0.43793, 1.1543", \
-                        "0.021901, 0.026761, 0.039289, 0.073218, 0.17032, 0.43801, 1.1543", \
-                        "0.030995, 0.036209, 0.048171, 0.079866, 0.17398, 0.43902, 1.1545", \
-                        "0.045791, 0.052223, 0.065914, 0.095628, 0.18135, 0.44172, 1.1561");
+                    values ("0.019265, 0.024441, 0.037912, 0.074169, 0.17465, 0.44717, 1.1759", \
+                        "0.019238, 0.024418, 0.037908, 0.074177, 0.17465, 0.44709, 1.1757", \
+                        "0.019276, 0.024474, 0.037904, 0.074150, 0.17464, 0.44707, 1.1755", \
+                        "0.019455, 0.024635, 0.037997, 0.074210, 0.17464, 0.44714, 1.1758", \
+                        "0.023702, 0.028597, 0.041420, 0.076227, 0.17499, 0.44720, 1.1758", \
+                        "0.032559, 0.037547, 0.049682, 0.082320, 0.17854, 0.44817, 1.1755", \
+                        "0.047178, 0.053305, 0.066507, 0.096799, 0.18505, 0.45068, 1.1770");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v80") {
         area : 40.038;
         cell_leakage_power : 0.012638;
         leakage_power () {
-            value : 0.011165;
+            value : 0.011166;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021687;
-            rise_capacitance : 0.0021679;
-            fall_capacitance : 0.0021695;
+            capacitance : 0.0021245;
+            rise_capacitance : 0.0021243;
+            fall_capacitance : 0.0021247;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.15068;
+            max_capacitance : 0.13820;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044409, 0.051025, 0.067526, 0.10972, 0.22084, 0.51665, 1.3065", \
-                        "0.048091, 0.054662, 0.071122, 0.11336, 0.22445, 0.52034, 1.3103", \
-                        "0.056245, 0.062759, 0.079150, 0.12148, 0.23283, 0.52877, 1.3187", \
-                        "0.066241, 0.072949, 0.089520, 0.13199, 0.24347, 0.53950, 1.3295", \
-                        "0.071954, 0.079352, 0.096327, 0.13870, 0.25056, 0.54684, 1.3369", \
-                        "0.058910, 0.068164, 0.087329, 0.13019, 0.24177, 0.53840, 1.3286", \
-                        "-0.0078057, 0.0044946, 0.029438, 0.077156, 0.18933, 0.48591, 1.2765");
+                    values ("0.045550, 0.052457, 0.069744, 0.11414, 0.23139, 0.54376, 1.3777", \
+                        "0.049291, 0.056135, 0.073417, 0.11783, 0.23516, 0.54758, 1.3816", \
+                        "0.057205, 0.063997, 0.081226, 0.12575, 0.24327, 0.55571, 1.3899", \
+                        "0.066586, 0.073508, 0.090864, 0.13558, 0.25317, 0.56580, 1.3998", \
+                        "0.071600, 0.078993, 0.096622, 0.14133, 0.25920, 0.57198, 1.4061", \
+                        "0.057632, 0.066593, 0.085913, 0.13094, 0.24858, 0.56173, 1.3961", \
+                        "-0.011021, 0.00079100, 0.025270, 0.074046, 0.19237, 0.50549, 1.3401");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057183, 0.062360, 0.073931, 0.10032, 0.16684, 0.34332, 0.81429", \
-                        "0.061928, 0.067093, 0.078657, 0.10506, 0.17160, 0.34808, 0.81904", \
-                        "0.074357, 0.079475, 0.091018, 0.11747, 0.18408, 0.36060, 0.83160", \
-                        "0.10267, 0.10801, 0.11978, 0.14641, 0.21312, 0.38969, 0.86069", \
-                        "0.15054, 0.15698, 0.17038, 0.19865, 0.26623, 0.44279, 0.91362", \
-                        "0.23118, 0.23934, 0.25586, 0.28739, 0.35624, 0.53377, 1.0046", \
-                        "0.38026, 0.39051, 0.41170, 0.45051, 0.52417, 0.70167, 1.1735");
+                    values ("0.056526, 0.061505, 0.072859, 0.099273, 0.16627, 0.34414, 0.81895", \
+                        "0.061522, 0.066486, 0.077852, 0.10429, 0.17129, 0.34916, 0.82402", \
+                        "0.074166, 0.079109, 0.090480, 0.11698, 0.18402, 0.36196, 0.83685", \
+                        "0.10242, 0.10759, 0.11921, 0.14589, 0.21303, 0.39095, 0.86585", \
+                        "0.14999, 0.15603, 0.16903, 0.19725, 0.26532, 0.44321, 0.91806", \
+                        "0.23054, 0.23814, 0.25395, 0.28500, 0.35417, 0.53307, 1.0077", \
+                        "0.38018, 0.38990, 0.41010, 0.44796, 0.52152, 0.70037, 1.1761");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019068, 0.026872, 0.048382, 0.10696, 0.26362, 0.68258, 1.8005", \
-                        "0.019064, 0.026886, 0.048398, 0.10692, 0.26392, 0.68258, 1.8005", \
-                        "0.019444, 0.027105, 0.048458, 0.10685, 0.26363, 0.68254, 1.8006", \
-                        "0.021371, 0.028671, 0.049488, 0.10732, 0.26371, 0.68258, 1.8002", \
-                        "0.025900, 0.032294, 0.051347, 0.10807, 0.26430, 0.68262, 1.8006", \
-                        "0.034428, 0.040873, 0.057526, 0.11005, 0.26480, 0.68315, 1.8006", \
-                        "0.048248, 0.056626, 0.074100, 0.11994, 0.26778, 0.68422, 1.8015");
+                    values ("0.022366, 0.030836, 0.053873, 0.11645, 0.28374, 0.72992, 1.9218", \
+                        "0.022398, 0.030877, 0.053866, 0.11629, 0.28369, 0.72988, 1.9217", \
+                        "0.022704, 0.031060, 0.053982, 0.11633, 0.28360, 0.72996, 1.9213", \
+                        "0.024347, 0.032309, 0.054780, 0.11671, 0.28380, 0.72999, 1.9216", \
+                        "0.028265, 0.035350, 0.056233, 0.11732, 0.28421, 0.73005, 1.9214", \
+                        "0.036304, 0.042981, 0.061457, 0.11882, 0.28458, 0.73052, 1.9214", \
+                        "0.049936, 0.057952, 0.076031, 0.12697, 0.28660, 0.73142, 1.9225");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015006, 0.019445, 0.030998, 0.062231, 0.14911, 0.38473, 1.0141", \
-                        "0.014994, 0.019460, 0.030999, 0.062238, 0.14915, 0.38473, 1.0142", \
-                        "0.015092, 0.019534, 0.031054, 0.062265, 0.14915, 0.38472, 1.0143", \
-                        "0.016668, 0.020937, 0.031928, 0.062584, 0.14919, 0.38472, 1.0144", \
-                        "0.021831, 0.026157, 0.036701, 0.065988, 0.15047, 0.38477, 1.0143", \
-                        "0.029726, 0.034866, 0.045774, 0.072650, 0.15344, 0.38633, 1.0146", \
-                        "0.041555, 0.047942, 0.061305, 0.087911, 0.16137, 0.38803, 1.0162");
+                    values ("0.016731, 0.021237, 0.033115, 0.065122, 0.15365, 0.39393, 1.0359", \
+                        "0.016732, 0.021275, 0.033089, 0.065114, 0.15368, 0.39394, 1.0359", \
+                        "0.016762, 0.021277, 0.033099, 0.065081, 0.15369, 0.39376, 1.0357", \
+                        "0.018364, 0.022676, 0.034008, 0.065418, 0.15372, 0.39388, 1.0359", \
+                        "0.023288, 0.027515, 0.038412, 0.068670, 0.15506, 0.39397, 1.0358", \
+                        "0.031169, 0.035991, 0.046829, 0.074623, 0.15774, 0.39549, 1.0362", \
+                        "0.042938, 0.048955, 0.061774, 0.088868, 0.16493, 0.39707, 1.0379");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0062945, 0.0077761, 0.011576, 0.021372, 0.047194, 0.11601, 0.29971", \
-                        "0.0060650, 0.0075311, 0.011324, 0.021147, 0.046972, 0.11579, 0.29950", \
-                        "0.0057427, 0.0071810, 0.010962, 0.020803, 0.046711, 0.11553, 0.29924", \
-                        "0.0055472, 0.0069617, 0.010698, 0.020539, 0.046480, 0.11534, 0.29904", \
-                        "0.0057543, 0.0071362, 0.010829, 0.020643, 0.046594, 0.11550, 0.29927", \
-                        "0.0070190, 0.0083675, 0.012000, 0.021751, 0.047674, 0.11662, 0.30041", \
-                        "0.011084, 0.012385, 0.015948, 0.025587, 0.051439, 0.12037, 0.30422");
+                    values ("0.0061466, 0.0076111, 0.011374, 0.021127, 0.046910, 0.11573, 0.29943", \
+                        "0.0059496, 0.0074011, 0.011160, 0.020930, 0.046735, 0.11556, 0.29926", \
+                        "0.0056734, 0.0071056, 0.010853, 0.020654, 0.046498, 0.11534, 0.29905", \
+                        "0.0055154, 0.0069249, 0.010650, 0.020458, 0.046343, 0.11521, 0.29893", \
+                        "0.0057505, 0.0071291, 0.010820, 0.020601, 0.046506, 0.11541, 0.29916", \
+                        "0.0069981, 0.0083369, 0.011962, 0.021688, 0.047576, 0.11650, 0.30029", \
+                        "0.011010, 0.012285, 0.015779, 0.025296, 0.051026, 0.11991, 0.30372");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012360, 0.011136, 0.0077252, -0.0017445, -0.027425, -0.096189, -0.27988", \
-                        "0.012133, 0.010877, 0.0074679, -0.0019864, -0.027668, -0.096435, -0.28007", \
-                        "0.011859, 0.010625, 0.0072125, -0.0022535, -0.027897, -0.096594, -0.28031", \
-                        "0.011774, 0.010504, 0.0070699, -0.0023495, -0.027944, -0.096679, -0.28035", \
-                        "0.012129, 0.010831, 0.0073447, -0.0020790, -0.027631, -0.096283, -0.27993", \
-                        "0.013529, 0.012180, 0.0086381, -0.00083798, -0.026378, -0.095004, -0.27858", \
-                        "0.017587, 0.016169, 0.012535, 0.0029609, -0.022616, -0.091214, -0.27478");
+                    values ("0.011739, 0.010476, 0.0069805, -0.0025873, -0.028320, -0.097105, -0.28080", \
+                        "0.011568, 0.010298, 0.0068063, -0.0027515, -0.028476, -0.097258, -0.28096", \
+                        "0.011396, 0.010122, 0.0066352, -0.0028964, -0.028597, -0.097367, -0.28106", \
+                        "0.011369, 0.010083, 0.0065917, -0.0029080, -0.028568, -0.097316, -0.28100", \
+                        "0.011769, 0.010459, 0.0069397, -0.0025572, -0.028183, -0.096907, -0.28058", \
+                        "0.013185, 0.011840, 0.0082807, -0.0012492, -0.026878, -0.095576, -0.27923", \
+                        "0.017200, 0.015805, 0.012164, 0.0025672, -0.023090, -0.091804, -0.27547");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_027C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044409, 0.051025, 0.067526, 0.10972, 0.22084, 0.51665, 1.3065", \
-                        "0.048091, 0.054662, 0.071122, 0.11336, 0.22445, 0.52034, 1.3103", \
-                        "0.056245, 0.062759, 0.079150, 0.12148, 0.23283, 0.52877, 1.3187", \
-                        "0.066241, 0.072949, 0.089520, 0.13199, 0.24347, 0.53950, 1.3295", \
-                        "0.071954, 0.079352, 0.096327, 0.13870, 0.25056, 0.54684, 1.3369", \
-                        "0.058910, 0.068164, 0.087329, 0.13019, 0.24177, 0.53840, 1.3286", \
-                        "-0.0078057, 0.0044946, 0.029438, 0.077156, 0.18933, 0.48591, 1.2765");
+                    values ("0.045550, 0.052457, 0.069744, 0.11414, 0.23139, 0.54376, 1.3777", \
+                        "0.049291, 0.056135, 0.073417, 0.11783, 0.23516, 0.54758, 1.3816", \
+                        "0.057205, 0.063997, 0.081226, 0.12575, 0.24327, 0.55571, 1.3899", \
+                        "0.066586, 0.073508, 0.090864, 0.13558, 0.25317, 0.56580, 1.3998", \
+                        "0.071600, 0.078993, 0.096622, 0.14133, 0.25920, 0.57198, 1.4061", \
+                        "0.057632, 0.066593, 0.085913, 0.13094, 0.24858, 0.56173, 1.3961", \
+                        "-0.011021, 0.00079100, 0.025270, 0.074046, 0.19237, 0.50549, 1.3401");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057183, 0.062360, 0.073931, 0.10032, 0.16684, 0.34332, 0.81429", \
-                        "0.061928, 0.067093, 0.078657, 0.10506, 0.17160, 0.34808, 0.81904", \
-                        "0.074357, 0.079475, 0.091018, 0.11747, 0.18408, 0.36060, 0.83160", \
-                        "0.10267, 0.10801, 0.11978, 0.14641, 0.21312, 0.38969, 0.86069", \
-                        "0.15054, 0.15698, 0.17038, 0.19865, 0.26623, 0.44279, 0.91362", \
-                        "0.23118, 0.23934, 0.25586, 0.28739, 0.35624, 0.53377, 1.0046", \
-                        "0.38026, 0.39051, 0.41170, 0.45051, 0.52417, 0.70167, 1.1735");
+                    values ("0.056526, 0.061505, 0.072859, 0.099273, 0.16627, 0.34414, 0.81895", \
+                        "0.061522, 0.066486, 0.077852, 0.10429, 0.17129, 0.34916, 0.82402", \
+                        "0.074166, 0.079109, 0.090480, 0.11698, 0.18402, 0.36196, 0.83685", \
+                        "0.10242, 0.10759, 0.11921, 0.14589, 0.21303, 0.39095, 0.86585", \
+                        "0.14999, 0.15603, 0.16903, 0.19725, 0.26532, 0.44321, 0.91806", \
+                        "0.23054, 0.23814, 0.25395, 0.28500, 0.35417, 0.53307, 1.0077", \
+                        "0.38018, 0.38990, 0.41010, 0.44796, 0.52152, 0.70037, 1.1761");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019068, 0.026872, 0.048382, 0.10696, 0.26362, 0.68258, 1.8005", \
-                        "0.019064, 0.026886, 0.048398, 0.10692, 0.26392, 0.68258, 1.8005", \
-                        "0.019444, 0.027105, 0.048458, 0.10685, 0.26363, 0.68254, 1.8006", \
-                        "0.021371, 0.028671, 0.049488, 0.10732, 0.26371, 0.68258, 1.8002", \
-                        "0.025900, 0.032294, 0.051347, 0.10807, 0.26430, 0.68262, 1.8006", \
-                        "0.034428, 0.040873, 0.057526, 0.11005, 0.26480, 0.68315, 1.8006", \
-                        "0.048248, 0.056626, 0.074100, 0.11994, 0.26778, 0.68422, 1.8015");
+                    values ("0.022366, 0.030836, 0.053873, 0.11645, 0.28374, 0.72992, 1.9218", \
+                        "0.022398, 0.030877, 0.053866, 0.11629, 0.28369, 0.72988, 1.9217", \
+                        "0.022704, 0.031060, 0.053982, 0.11633, 0.28360, 0.72996, 1.9213", \
+                        "0.024347, 0.032309, 0.054780, 0.11671, 0.28380, 0.72999, 1.9216", \
+                        "0.028265, 0.035350, 0.056233, 0.11732, 0.28421, 0.73005, 1.9214", \
+                        "0.036304, 0.042981, 0.061457, 0.11882, 0.28458, 0.73052, 1.9214", \
+                        "0.049936, 0.057952, 0.076031, 0.12697, 0.28660, 0.73142, 1.9225");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015006, 0.019445, 0.030998, 0.062231, 0.14911, 0.38473, 1.0141", \
-                        "0.014994, 0.019460, 0.030999, 0.062238, 0.14915, 0.38473, 1.0142", \
-                        "0.015092, 0.019534, 0.031054, 0.062265, 0.14915, 0.38472, 1.0143", \
-                        "0.016668, 0.020937, 0.031928, 0.062584, 0.14919, 0.38472, 1.0144", \
-                        "0.021831, 0.026157, 0.036701, 0.065988, 0.15047, 0.38477, 1.0143", \
-                        "0.029726, 0.034866, 0.045774, 0.072650, 0.15344, 0.38633, 1.0146", \
-                        "0.041555, 0.047942, 0.061305, 0.087911, 0.16137, 0.38803, 1.0162");
+                    values ("0.016731, 0.021237, 0.033115, 0.065122, 0.15365, 0.39393, 1.0359", \
+                        "0.016732, 0.021275, 0.033089, 0.065114, 0.15368, 0.39394, 1.0359", \
+                        "0.016762, 0.021277, 0.033099, 0.065081, 0.15369, 0.39376, 1.0357", \
+                        "0.018364, 0.022676, 0.034008, 0.065418, 0.15372, 0.39388, 1.0359", \
+                        "0.023288, 0.027515, 0.038412, 0.068670, 0.15506, 0.39397, 1.0358", \
+                        "0.031169, 0.035991, 0.046829, 0.074623, 0.15774, 0.39549, 1.0362", \
+                        "0.042938, 0.048955, 0.061774, 0.088868, 0.16493, 0.39707, 1.0379");
                 }
             }
         }

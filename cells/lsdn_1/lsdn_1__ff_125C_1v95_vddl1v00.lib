@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018735;
-            rise_capacitance : 0.0018747;
-            fall_capacitance : 0.0018722;
+            capacitance : 0.0018847;
+            rise_capacitance : 0.0018848;
+            fall_capacitance : 0.0018846;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.050628;
+            max_capacitance : 0.047795;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081233, 0.098367, 0.14294, 0.26060, 0.57461, 1.4135, 3.6539", \
-                        "0.084751, 0.10225, 0.14697, 0.26467, 0.57872, 1.4176, 3.6579", \
-                        "0.091730, 0.10950, 0.15462, 0.27269, 0.58676, 1.4256, 3.6658", \
-                        "0.098540, 0.11674, 0.16233, 0.28083, 0.59511, 1.4339, 3.6742", \
-                        "0.094095, 0.11224, 0.15876, 0.27920, 0.59384, 1.4328, 3.6730", \
-                        "0.055323, 0.073572, 0.11985, 0.24000, 0.55751, 1.3967, 3.6370", \
-                        "-0.089480, -0.069730, -0.022611, 0.097250, 0.41385, 1.2561, 3.4964");
+                    values ("0.085249, 0.10282, 0.14847, 0.26969, 0.59368, 1.4592, 3.7706", \
+                        "0.088535, 0.10622, 0.15228, 0.27367, 0.59769, 1.4632, 3.7746", \
+                        "0.094708, 0.11272, 0.15906, 0.28081, 0.60489, 1.4704, 3.7818", \
+                        "0.10025, 0.11875, 0.16546, 0.28754, 0.61179, 1.4773, 3.7887", \
+                        "0.094703, 0.11292, 0.16039, 0.28403, 0.60856, 1.4742, 3.7856", \
+                        "0.053481, 0.071927, 0.11918, 0.24255, 0.56931, 1.4351, 3.7465", \
+                        "-0.095935, -0.076313, -0.028349, 0.094820, 0.42094, 1.2891, 3.6004");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20141, 0.21671, 0.25077, 0.32909, 0.52762, 1.0552, 2.4637", \
-                        "0.20567, 0.22093, 0.25495, 0.33328, 0.53182, 1.0594, 2.4679", \
-                        "0.22144, 0.23666, 0.27064, 0.34895, 0.54751, 1.0751, 2.4836", \
-                        "0.26457, 0.27974, 0.31370, 0.39200, 0.59065, 1.1183, 2.5268", \
-                        "0.36906, 0.38413, 0.41805, 0.49658, 0.69540, 1.2230, 2.6316", \
-                        "0.61409, 0.62915, 0.66322, 0.74206, 0.94120, 1.4691, 2.8778", \
-                        "1.1515, 1.1689, 1.2067, 1.2891, 1.4889, 2.0169, 3.4255");
+                    values ("0.19243, 0.20686, 0.23986, 0.31757, 0.51656, 1.0462, 2.4603", \
+                        "0.19806, 0.21245, 0.24547, 0.32319, 0.52226, 1.0518, 2.4660", \
+                        "0.21508, 0.22942, 0.26240, 0.34019, 0.53924, 1.0688, 2.4829", \
+                        "0.25885, 0.27320, 0.30622, 0.38403, 0.58313, 1.1127, 2.5269", \
+                        "0.36366, 0.37794, 0.41101, 0.48904, 0.68828, 1.2180, 2.6321", \
+                        "0.60848, 0.62284, 0.65610, 0.73446, 0.93405, 1.4639, 2.8781", \
+                        "1.1405, 1.1571, 1.1939, 1.2760, 1.4763, 2.0062, 3.4203");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054208, 0.078144, 0.14199, 0.31336, 0.77081, 1.9927, 5.2552", \
-                        "0.054193, 0.078130, 0.14217, 0.31337, 0.77079, 1.9926, 5.2553", \
-                        "0.054269, 0.078121, 0.14212, 0.31328, 0.77081, 1.9927, 5.2553", \
-                        "0.056162, 0.079671, 0.14271, 0.31341, 0.77085, 1.9927, 5.2553", \
-                        "0.056997, 0.080893, 0.14522, 0.31548, 0.77090, 1.9927, 5.2553", \
-                        "0.060320, 0.082837, 0.14548, 0.31714, 0.77390, 1.9928, 5.2553", \
-                        "0.071554, 0.091311, 0.14986, 0.31773, 0.77535, 1.9962, 5.2554");
+                    values ("0.062573, 0.086830, 0.15303, 0.32991, 0.80235, 2.0637, 5.4322", \
+                        "0.062563, 0.087231, 0.15315, 0.32982, 0.80225, 2.0638, 5.4322", \
+                        "0.062212, 0.087319, 0.15330, 0.32995, 0.80229, 2.0637, 5.4323", \
+                        "0.064001, 0.088278, 0.15395, 0.33003, 0.80227, 2.0638, 5.4322", \
+                        "0.064996, 0.089441, 0.15574, 0.33163, 0.80237, 2.0638, 5.4322", \
+                        "0.067979, 0.091374, 0.15589, 0.33293, 0.80458, 2.0639, 5.4323", \
+                        "0.078036, 0.098759, 0.15983, 0.33362, 0.80583, 2.0665, 5.4323");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048730, 0.062513, 0.098547, 0.19575, 0.46447, 1.1912, 3.1337", \
-                        "0.048843, 0.062597, 0.098519, 0.19581, 0.46442, 1.1912, 3.1338", \
-                        "0.048812, 0.062641, 0.098516, 0.19574, 0.46447, 1.1912, 3.1337", \
-                        "0.048831, 0.062718, 0.098571, 0.19583, 0.46432, 1.1912, 3.1337", \
-                        "0.049053, 0.062780, 0.098711, 0.19586, 0.46436, 1.1912, 3.1337", \
-                        "0.049575, 0.063342, 0.099124, 0.19593, 0.46449, 1.1913, 3.1339", \
-                        "0.062153, 0.075465, 0.10999, 0.20208, 0.46549, 1.1912, 3.1338");
+                    values ("0.052752, 0.066445, 0.10250, 0.20037, 0.47099, 1.2025, 3.1578", \
+                        "0.052743, 0.066467, 0.10251, 0.20036, 0.47105, 1.2026, 3.1578", \
+                        "0.052778, 0.066426, 0.10253, 0.20032, 0.47104, 1.2025, 3.1578", \
+                        "0.052809, 0.066455, 0.10247, 0.20033, 0.47104, 1.2025, 3.1578", \
+                        "0.052957, 0.066559, 0.10257, 0.20045, 0.47106, 1.2026, 3.1577", \
+                        "0.053689, 0.067147, 0.10299, 0.20056, 0.47102, 1.2027, 3.1577", \
+                        "0.066278, 0.079479, 0.11392, 0.20710, 0.47221, 1.2027, 3.1577");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0015750, 0.0020070, 0.0031247, 0.0060931, 0.014044, 0.035229, 0.090798", \
-                        "0.0015478, 0.0019831, 0.0031093, 0.0060842, 0.014027, 0.035217, 0.090789", \
-                        "0.0014959, 0.0019390, 0.0030748, 0.0060590, 0.014009, 0.035193, 0.090771", \
-                        "0.0014147, 0.0018599, 0.0030056, 0.0060046, 0.013957, 0.035147, 0.090753", \
-                        "0.0013127, 0.0017545, 0.0029021, 0.0059135, 0.013879, 0.035080, 0.090756", \
-                        "0.0012133, 0.0016472, 0.0027918, 0.0058056, 0.013780, 0.035005, 0.090851", \
-                        "0.0011364, 0.0015706, 0.0027109, 0.0057247, 0.013712, 0.034960, 0.091105");
+                    values ("0.0014519, 0.0018771, 0.0029892, 0.0059582, 0.013902, 0.035069, 0.090279", \
+                        "0.0014209, 0.0018508, 0.0029726, 0.0059465, 0.013891, 0.035058, 0.090272", \
+                        "0.0013721, 0.0018080, 0.0029390, 0.0059216, 0.013868, 0.035037, 0.090262", \
+                        "0.0013039, 0.0017396, 0.0028793, 0.0058738, 0.013826, 0.034999, 0.090258", \
+                        "0.0012163, 0.0016504, 0.0027914, 0.0057966, 0.013758, 0.034946, 0.090292", \
+                        "0.0011298, 0.0015619, 0.0027020, 0.0057085, 0.013683, 0.034895, 0.090445", \
+                        "0.0010715, 0.0015015, 0.0026399, 0.0056469, 0.013627, 0.034868, 0.090805");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0046919, 0.0043258, 0.0032719, 0.00033010, -0.0076153, -0.028849, -0.085547", \
-                        "0.0045575, 0.0041874, 0.0031315, 0.00019003, -0.0077496, -0.028986, -0.085683", \
-                        "0.0044323, 0.0040556, 0.0029935, 0.000063797, -0.0078932, -0.029130, -0.085845", \
-                        "0.0043341, 0.0039596, 0.0028999, -0.000040622, -0.0079721, -0.029204, -0.085909", \
-                        "0.0042579, 0.0038789, 0.0028168, -0.00012046, -0.0080471, -0.029282, -0.085970", \
-                        "0.0041746, 0.0037912, 0.0027287, -0.00019057, -0.0081058, -0.029320, -0.086007", \
-                        "0.0041164, 0.0037272, 0.0026611, -0.00025348, -0.0081506, -0.029353, -0.086033");
+                    values ("0.0044636, 0.0040800, 0.0030035, 0.000045592, -0.0079042, -0.029138, -0.085835", \
+                        "0.0043759, 0.0039914, 0.0029147, -0.000041924, -0.0079907, -0.029224, -0.085921", \
+                        "0.0042895, 0.0039037, 0.0028265, -0.00012940, -0.0080770, -0.029310, -0.086007", \
+                        "0.0042216, 0.0038348, 0.0027582, -0.00019397, -0.0081395, -0.029373, -0.086070", \
+                        "0.0041614, 0.0037720, 0.0026959, -0.00024836, -0.0081876, -0.029415, -0.086111", \
+                        "0.0040949, 0.0037030, 0.0026301, -0.00030345, -0.0082254, -0.029447, -0.086138", \
+                        "0.0040495, 0.0036541, 0.0025795, -0.00034604, -0.0082528, -0.029461, -0.086148");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081233, 0.098367, 0.14294, 0.26060, 0.57461, 1.4135, 3.6539", \
-                        "0.084751, 0.10225, 0.14697, 0.26467, 0.57872, 1.4176, 3.6579", \
-                        "0.091730, 0.10950, 0.15462, 0.27269, 0.58676, 1.4256, 3.6658", \
-                        "0.098540, 0.11674, 0.16233, 0.28083, 0.59511, 1.4339, 3.6742", \
-                        "0.094095, 0.11224, 0.15876, 0.27920, 0.59384, 1.4328, 3.6730", \
-                        "0.055323, 0.073572, 0.11985, 0.24000, 0.55751, 1.3967, 3.6370", \
-                        "-0.089480, -0.069730, -0.022611, 0.097250, 0.41385, 1.2561, 3.4964");
+                    values ("0.085249, 0.10282, 0.14847, 0.26969, 0.59368, 1.4592, 3.7706", \
+                        "0.088535, 0.10622, 0.15228, 0.27367, 0.59769, 1.4632, 3.7746", \
+                        "0.094708, 0.11272, 0.15906, 0.28081, 0.60489, 1.4704, 3.7818", \
+                        "0.10025, 0.11875, 0.16546, 0.28754, 0.61179, 1.4773, 3.7887", \
+                        "0.094703, 0.11292, 0.16039, 0.28403, 0.60856, 1.4742, 3.7856", \
+                        "0.053481, 0.071927, 0.11918, 0.24255, 0.56931, 1.4351, 3.7465", \
+                        "-0.095935, -0.076313, -0.028349, 0.094820, 0.42094, 1.2891, 3.6004");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20141, 0.21671, 0.25077, 0.32909, 0.52762, 1.0552, 2.4637", \
-                        "0.20567, 0.22093, 0.25495, 0.33328, 0.53182, 1.0594, 2.4679", \
-                        "0.22144, 0.23666, 0.27064, 0.34895, 0.54751, 1.0751, 2.4836", \
-                        "0.26457, 0.27974, 0.31370, 0.39200, 0.59065, 1.1183, 2.5268", \
-                        "0.36906, 0.38413, 0.41805, 0.49658, 0.69540, 1.2230, 2.6316", \
-                        "0.61409, 0.62915, 0.66322, 0.74206, 0.94120, 1.4691, 2.8778", \
-                        "1.1515, 1.1689, 1.2067, 1.2891, 1.4889, 2.0169, 3.4255");
+                    values ("0.19243, 0.20686, 0.23986, 0.31757, 0.51656, 1.0462, 2.4603", \
+                        "0.19806, 0.21245, 0.24547, 0.32319, 0.52226, 1.0518, 2.4660", \
+                        "0.21508, 0.22942, 0.26240, 0.34019, 0.53924, 1.0688, 2.4829", \
+                        "0.25885, 0.27320, 0.30622, 0.38403, 0.58313, 1.1127, 2.5269", \
+                        "0.36366, 0.37794, 0.41101, 0.48904, 0.68828, 1.2180, 2.6321", \
+                        "0.60848, 0.62284, 0.65610, 0.73446, 0.93405, 1.4639, 2.8781", \
+                        "1.1405, 1.1571, 1.1939, 1.2760, 1.4763, 2.0062, 3.4203");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054208, 0.078144, 0.14199, 0.31336, 0.77081, 1.9927, 5.2552", \
-                        "0.054193, 0.078130, 0.14217, 0.31337, 0.77079, 1.9926, 5.2553", \
-                        "0.054269, 0.078121, 0.14212, 0.31328, 0.77081, 1.9927, 5.2553", \
-                        "0.056162, 0.079671, 0.14271, 0.31341, 0.77085, 1.9927, 5.2553", \
-                        "0.056997, 0.080893, 0.14522, 0.31548, 0.77090, 1.9927, 5.2553", \
-                        "0.060320, 0.082837, 0.14548, 0.31714, 0.77390, 1.9928, 5.2553", \
-                        "0.071554, 0.091311, 0.14986, 0.31773, 0.77535, 1.9962, 5.2554");
+                    values ("0.062573, 0.086830, 0.15303, 0.32991, 0.80235, 2.0637, 5.4322", \
+                        "0.062563, 0.087231, 0.15315, 0.32982, 0.80225, 2.0638, 5.4322", \
+                        "0.062212, 0.087319, 0.15330, 0.32995, 0.80229, 2.0637, 5.4323", \
+                        "0.064001, 0.088278, 0.15395, 0.33003, 0.80227, 2.0638, 5.4322", \
+                        "0.064996, 0.089441, 0.15574, 0.33163, 0.80237, 2.0638, 5.4322", \
+                        "0.067979, 0.091374, 0.15589, 0.33293, 0.80458, 2.0639, 5.4323", \
+                        "0.078036, 0.098759, 0.15983, 0.33362, 0.80583, 2.0665, 5.4323");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048730, 0.062513, 0.098547, 0.19575, 0.46447, 1.1912, 3.1337", \
-                        "0.048843, 0.062597, 0.098519, 0.19581, 0.46442, 1.1912, 3.1338", \
-                        "0.048812, 0.062641, 0.098516, 0.19574, 0.46447, 1.1912, 3.1337", \
-                        "0.048831, 0.062718, 0.098571, 0.19583, 0.46432, 1.1912, 3.1337", \
-                        "0.049053, 0.062780, 0.098711, 0.19586, 0.46436, 1.1912, 3.1337", \
-                        "0.049575, 0.063342, 0.099124, 0.19593, 0.46449, 1.1913, 3.1339", \
-                        "0.062153, 0.075465, 0.10999, 0.20208, 0.46549, 1.1912, 3.1338");
+                    values ("0.052752, 0.066445, 0.10250, 0.20037, 0.47099, 1.2025, 3.1578", \
+                        "0.052743, 0.066467, 0.10251, 0.20036, 0.47105, 1.2026, 3.1578", \
+                        "0.052778, 0.066426, 0.10253, 0.20032, 0.47104, 1.2025, 3.1578", \
+                        "0.052809, 0.066455, 0.10247, 0.20033, 0.47104, 1.2025, 3.1578", \
+                        "0.052957, 0.066559, 0.10257, 0.20045, 0.47106, 1.2026, 3.1577", \
+                        "0.053689, 0.067147, 0.10299, 0.20056, 0.47102, 1.2027, 3.1577", \
+                        "0.066278, 0.079479, 0.11392, 0.20710, 0.47221, 1.2027, 3.1577");
                 }
             }
         }

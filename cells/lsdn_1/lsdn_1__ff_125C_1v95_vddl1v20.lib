@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0019476;
-            rise_capacitance : 0.0019461;
-            fall_capacitance : 0.0019491;
+            capacitance : 0.0019446;
+            rise_capacitance : 0.0019449;
+            fall_capacitance : 0.0019443;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.080644;
+            max_capacitance : 0.075428;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062045, 0.073550, 0.10273, 0.17850, 0.38013, 0.91849, 2.3563", \
-                        "0.065550, 0.077158, 0.10643, 0.18235, 0.38403, 0.92236, 2.3601", \
-                        "0.072690, 0.084243, 0.11363, 0.18998, 0.39179, 0.93021, 2.3679", \
-                        "0.079211, 0.091107, 0.12118, 0.19773, 0.39982, 0.93829, 2.3761", \
-                        "0.075889, 0.087877, 0.11791, 0.19554, 0.39849, 0.93716, 2.3750", \
-                        "0.037953, 0.050825, 0.081413, 0.15864, 0.36234, 0.90204, 2.3399", \
-                        "-0.10587, -0.089724, -0.055790, 0.022112, 0.22512, 0.76543, 2.2043");
+                    values ("0.064528, 0.076256, 0.10633, 0.18506, 0.39477, 0.95470, 2.4500", \
+                        "0.067947, 0.079816, 0.11001, 0.18890, 0.39862, 0.95859, 2.4540", \
+                        "0.074412, 0.086317, 0.11678, 0.19593, 0.40581, 0.96578, 2.4611", \
+                        "0.080048, 0.092188, 0.12312, 0.20255, 0.41267, 0.97274, 2.4681", \
+                        "0.075507, 0.087713, 0.11866, 0.19889, 0.40971, 0.96987, 2.4653", \
+                        "0.035476, 0.048390, 0.079744, 0.15983, 0.37116, 0.93214, 2.4277", \
+                        "-0.11179, -0.096140, -0.062006, 0.018575, 0.22947, 0.79104, 2.2873");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12131, 0.13113, 0.15302, 0.20305, 0.32943, 0.66497, 1.5608", \
-                        "0.12663, 0.13644, 0.15830, 0.20834, 0.33475, 0.67031, 1.5661", \
-                        "0.14229, 0.15203, 0.17387, 0.22391, 0.35033, 0.68589, 1.5817", \
-                        "0.18221, 0.19191, 0.21370, 0.26381, 0.39034, 0.72596, 1.6217", \
-                        "0.27739, 0.28705, 0.30892, 0.35922, 0.48599, 0.82178, 1.7177", \
-                        "0.48054, 0.49163, 0.51570, 0.56822, 0.69536, 1.0312, 1.9272", \
-                        "0.87349, 0.88778, 0.91682, 0.97514, 1.1064, 1.4439, 2.3393");
+                    values ("0.11751, 0.12685, 0.14816, 0.19792, 0.32475, 0.66209, 1.5627", \
+                        "0.12355, 0.13285, 0.15419, 0.20396, 0.33082, 0.66817, 1.5689", \
+                        "0.13980, 0.14910, 0.17039, 0.22024, 0.34717, 0.68445, 1.5851", \
+                        "0.17999, 0.18928, 0.21058, 0.26053, 0.38757, 0.72486, 1.6256", \
+                        "0.27516, 0.28444, 0.30587, 0.35600, 0.48322, 0.82073, 1.7215", \
+                        "0.47583, 0.48642, 0.50999, 0.56244, 0.69011, 1.0276, 1.9284", \
+                        "0.86435, 0.87774, 0.90580, 0.96349, 1.0950, 1.4342, 2.3345");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034818, 0.049731, 0.090301, 0.19908, 0.48928, 1.2642, 3.3335", \
-                        "0.034881, 0.049937, 0.090263, 0.19915, 0.48927, 1.2642, 3.3334", \
-                        "0.035053, 0.049900, 0.090487, 0.19917, 0.48929, 1.2642, 3.3335", \
-                        "0.036705, 0.051805, 0.091384, 0.19930, 0.48923, 1.2642, 3.3336", \
-                        "0.038989, 0.053181, 0.092643, 0.20120, 0.48998, 1.2641, 3.3337", \
-                        "0.045584, 0.058249, 0.095218, 0.20146, 0.49194, 1.2654, 3.3335", \
-                        "0.063161, 0.073645, 0.10517, 0.20475, 0.49245, 1.2674, 3.3350");
+                    values ("0.040559, 0.056246, 0.098719, 0.21201, 0.51485, 1.3240, 3.4846", \
+                        "0.040573, 0.056295, 0.098571, 0.21204, 0.51500, 1.3239, 3.4848", \
+                        "0.040835, 0.056224, 0.098721, 0.21203, 0.51496, 1.3240, 3.4847", \
+                        "0.042207, 0.057842, 0.099368, 0.21221, 0.51501, 1.3240, 3.4847", \
+                        "0.044075, 0.059088, 0.10034, 0.21342, 0.51550, 1.3241, 3.4847", \
+                        "0.049688, 0.063311, 0.10256, 0.21424, 0.51685, 1.3249, 3.4847", \
+                        "0.066420, 0.078093, 0.11155, 0.21647, 0.51745, 1.3264, 3.4857");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029882, 0.038579, 0.061238, 0.12242, 0.29177, 0.75032, 1.9757", \
-                        "0.029842, 0.038617, 0.061233, 0.12241, 0.29178, 0.75036, 1.9756", \
-                        "0.029905, 0.038643, 0.061282, 0.12242, 0.29172, 0.75019, 1.9757", \
-                        "0.029953, 0.038717, 0.061287, 0.12240, 0.29173, 0.75026, 1.9757", \
-                        "0.030312, 0.039054, 0.061544, 0.12253, 0.29175, 0.75026, 1.9757", \
-                        "0.037753, 0.046282, 0.068066, 0.12628, 0.29232, 0.75029, 1.9757", \
-                        "0.054282, 0.062906, 0.083724, 0.13930, 0.30052, 0.75268, 1.9758");
+                    values ("0.032805, 0.041565, 0.064404, 0.12632, 0.29751, 0.76110, 1.9997", \
+                        "0.032816, 0.041501, 0.064362, 0.12626, 0.29752, 0.76108, 1.9995", \
+                        "0.032786, 0.041588, 0.064408, 0.12633, 0.29755, 0.76112, 1.9997", \
+                        "0.032961, 0.041678, 0.064460, 0.12633, 0.29756, 0.76084, 1.9995", \
+                        "0.033289, 0.041946, 0.064667, 0.12637, 0.29756, 0.76099, 1.9997", \
+                        "0.040700, 0.049177, 0.071144, 0.13021, 0.29824, 0.76098, 1.9997", \
+                        "0.056512, 0.064699, 0.085952, 0.14225, 0.30577, 0.76357, 1.9999");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0025936, 0.0032383, 0.0048775, 0.0091714, 0.020624, 0.051187, 0.13280", \
-                        "0.0025268, 0.0031760, 0.0048240, 0.0091268, 0.020571, 0.051147, 0.13276", \
-                        "0.0024075, 0.0030542, 0.0047226, 0.0090584, 0.020499, 0.051071, 0.13268", \
-                        "0.0022527, 0.0028946, 0.0045605, 0.0089145, 0.020374, 0.050958, 0.13257", \
-                        "0.0020961, 0.0027315, 0.0043937, 0.0087473, 0.020237, 0.050838, 0.13246", \
-                        "0.0020143, 0.0026404, 0.0042903, 0.0086404, 0.020149, 0.050761, 0.13241", \
-                        "0.0020877, 0.0027013, 0.0043380, 0.0086794, 0.020190, 0.050819, 0.13248");
+                    values ("0.0024559, 0.0030879, 0.0047140, 0.0090008, 0.020445, 0.051015, 0.13259", \
+                        "0.0023904, 0.0030252, 0.0046634, 0.0089605, 0.020409, 0.050979, 0.13255", \
+                        "0.0022823, 0.0029188, 0.0045694, 0.0088848, 0.020341, 0.050914, 0.13249", \
+                        "0.0021483, 0.0027824, 0.0044372, 0.0087691, 0.020241, 0.050818, 0.13240", \
+                        "0.0020165, 0.0026458, 0.0042973, 0.0086403, 0.020126, 0.050719, 0.13231", \
+                        "0.0019559, 0.0025773, 0.0042209, 0.0085622, 0.020060, 0.050665, 0.13228", \
+                        "0.0020427, 0.0026541, 0.0042857, 0.0086203, 0.020121, 0.050741, 0.13239");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0063098, 0.0057834, 0.0042744, 0.000052264, -0.011372, -0.041945, -0.12358", \
-                        "0.0061493, 0.0056144, 0.0040980, -0.00011331, -0.011545, -0.042114, -0.12380", \
-                        "0.0059817, 0.0054498, 0.0039360, -0.00027764, -0.011710, -0.042276, -0.12392", \
-                        "0.0058649, 0.0053265, 0.0037991, -0.00041167, -0.011828, -0.042400, -0.12403", \
-                        "0.0057406, 0.0051906, 0.0036731, -0.00052360, -0.011914, -0.042459, -0.12409", \
-                        "0.0056883, 0.0051265, 0.0035970, -0.00059086, -0.011949, -0.042477, -0.12408", \
-                        "0.0057948, 0.0052213, 0.0036744, -0.00052004, -0.011866, -0.042366, -0.12397");
+                    values ("0.0060066, 0.0054561, 0.0039115, -0.00034114, -0.011784, -0.042357, -0.12400", \
+                        "0.0058976, 0.0053461, 0.0038017, -0.00044868, -0.011889, -0.042462, -0.12411", \
+                        "0.0057868, 0.0052328, 0.0036886, -0.00055779, -0.011995, -0.042568, -0.12421", \
+                        "0.0056917, 0.0051345, 0.0035907, -0.00064634, -0.012074, -0.042642, -0.12428", \
+                        "0.0055978, 0.0050364, 0.0034972, -0.00072170, -0.012128, -0.042683, -0.12432", \
+                        "0.0055661, 0.0049974, 0.0034540, -0.00075312, -0.012137, -0.042675, -0.12430", \
+                        "0.0056883, 0.0051095, 0.0035537, -0.00065717, -0.012025, -0.042545, -0.12416");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062045, 0.073550, 0.10273, 0.17850, 0.38013, 0.91849, 2.3563", \
-                        "0.065550, 0.077158, 0.10643, 0.18235, 0.38403, 0.92236, 2.3601", \
-                        "0.072690, 0.084243, 0.11363, 0.18998, 0.39179, 0.93021, 2.3679", \
-                        "0.079211, 0.091107, 0.12118, 0.19773, 0.39982, 0.93829, 2.3761", \
-                        "0.075889, 0.087877, 0.11791, 0.19554, 0.39849, 0.93716, 2.3750", \
-                        "0.037953, 0.050825, 0.081413, 0.15864, 0.36234, 0.90204, 2.3399", \
-                        "-0.10587, -0.089724, -0.055790, 0.022112, 0.22512, 0.76543, 2.2043");
+                    values ("0.064528, 0.076256, 0.10633, 0.18506, 0.39477, 0.95470, 2.4500", \
+                        "0.067947, 0.079816, 0.11001, 0.18890, 0.39862, 0.95859, 2.4540", \
+                        "0.074412, 0.086317, 0.11678, 0.19593, 0.40581, 0.96578, 2.4611", \
+                        "0.080048, 0.092188, 0.12312, 0.20255, 0.41267, 0.97274, 2.4681", \
+                        "0.075507, 0.087713, 0.11866, 0.19889, 0.40971, 0.96987, 2.4653", \
+                        "0.035476, 0.048390, 0.079744, 0.15983, 0.37116, 0.93214, 2.4277", \
+                        "-0.11179, -0.096140, -0.062006, 0.018575, 0.22947, 0.79104, 2.2873");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12131, 0.13113, 0.15302, 0.20305, 0.32943, 0.66497, 1.5608", \
-                        "0.12663, 0.13644, 0.15830, 0.20834, 0.33475, 0.67031, 1.5661", \
-                        "0.14229, 0.15203, 0.17387, 0.22391, 0.35033, 0.68589, 1.5817", \
-                        "0.18221, 0.19191, 0.21370, 0.26381, 0.39034, 0.72596, 1.6217", \
-                        "0.27739, 0.28705, 0.30892, 0.35922, 0.48599, 0.82178, 1.7177", \
-                        "0.48054, 0.49163, 0.51570, 0.56822, 0.69536, 1.0312, 1.9272", \
-                        "0.87349, 0.88778, 0.91682, 0.97514, 1.1064, 1.4439, 2.3393");
+                    values ("0.11751, 0.12685, 0.14816, 0.19792, 0.32475, 0.66209, 1.5627", \
+                        "0.12355, 0.13285, 0.15419, 0.20396, 0.33082, 0.66817, 1.5689", \
+                        "0.13980, 0.14910, 0.17039, 0.22024, 0.34717, 0.68445, 1.5851", \
+                        "0.17999, 0.18928, 0.21058, 0.26053, 0.38757, 0.72486, 1.6256", \
+                        "0.27516, 0.28444, 0.30587, 0.35600, 0.48322, 0.82073, 1.7215", \
+                        "0.47583, 0.48642, 0.50999, 0.56244, 0.69011, 1.0276, 1.9284", \
+                        "0.86435, 0.87774, 0.90580, 0.96349, 1.0950, 1.4342, 2.3345");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034818, 0.049731, 0.090301, 0.19908, 0.48928, 1.2642, 3.3335", \
-                        "0.034881, 0.049937, 0.090263, 0.19915, 0.48927, 1.2642, 3.3334", \
-                        "0.035053, 0.049900, 0.090487, 0.19917, 0.48929, 1.2642, 3.3335", \
-                        "0.036705, 0.051805, 0.091384, 0.19930, 0.48923, 1.2642, 3.3336", \
-                        "0.038989, 0.053181, 0.092643, 0.20120, 0.48998, 1.2641, 3.3337", \
-                        "0.045584, 0.058249, 0.095218, 0.20146, 0.49194, 1.2654, 3.3335", \
-                        "0.063161, 0.073645, 0.10517, 0.20475, 0.49245, 1.2674, 3.3350");
+                    values ("0.040559, 0.056246, 0.098719, 0.21201, 0.51485, 1.3240, 3.4846", \
+                        "0.040573, 0.056295, 0.098571, 0.21204, 0.51500, 1.3239, 3.4848", \
+                        "0.040835, 0.056224, 0.098721, 0.21203, 0.51496, 1.3240, 3.4847", \
+                        "0.042207, 0.057842, 0.099368, 0.21221, 0.51501, 1.3240, 3.4847", \
+                        "0.044075, 0.059088, 0.10034, 0.21342, 0.51550, 1.3241, 3.4847", \
+                        "0.049688, 0.063311, 0.10256, 0.21424, 0.51685, 1.3249, 3.4847", \
+                        "0.066420, 0.078093, 0.11155, 0.21647, 0.51745, 1.3264, 3.4857");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029882, 0.038579, 0.061238, 0.12242, 0.29177, 0.75032, 1.9757", \
-                        "0.029842, 0.038617, 0.061233, 0.12241, 0.29178, 0.75036, 1.9756", \
-                        "0.029905, 0.038643, 0.061282, 0.12242, 0.29172, 0.75019, 1.9757", \
-                        "0.029953, 0.038717, 0.061287, 0.12240, 0.29173, 0.75026, 1.9757", \
-                        "0.030312, 0.039054, 0.061544, 0.12253, 0.29175, 0.75026, 1.9757", \
-                        "0.037753, 0.046282, 0.068066, 0.12628, 0.29232, 0.75029, 1.9757", \
-                        "0.054282, 0.062906, 0.083724, 0.13930, 0.30052, 0.75268, 1.9758");
+                    values ("0.032805, 0.041565, 0.064404, 0.12632, 0.29751, 0.76110, 1.9997", \
+                        "0.032816, 0.041501, 0.064362, 0.12626, 0.29752, 0.76108, 1.9995", \
+                        "0.032786, 0.041588, 0.064408, 0.12633, 0.29755, 0.76112, 1.9997", \
+                        "0.032961, 0.041678, 0.064460, 0.12633, 0.29756, 0.76084, 1.9995", \
+                        "0.033289, 0.041946, 0.064667, 0.12637, 0.29756, 0.76099, 1.9997", \
+                        "0.040700, 0.049177, 0.071144, 0.13021, 0.29824, 0.76098, 1.9997", \
+                        "0.056512, 0.064699, 0.085952, 0.14225, 0.30577, 0.76357, 1.9999");
                 }
             }
         }

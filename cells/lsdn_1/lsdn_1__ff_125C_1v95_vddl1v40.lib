@@ -52,7 +52,7 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v40") {
     }
     cell ("gatelabs__lsdn_1") {
         area : 40.038;
-        cell_leakage_power : 0.40322;
+        cell_leakage_power : 0.40321;
         leakage_power () {
             value : 0.70648;
             when : "!A";
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020360;
-            rise_capacitance : 0.0020350;
-            fall_capacitance : 0.0020370;
+            capacitance : 0.0020219;
+            rise_capacitance : 0.0020221;
+            fall_capacitance : 0.0020216;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.10851;
+            max_capacitance : 0.10075;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053702, 0.062732, 0.085136, 0.14284, 0.29558, 0.70308, 1.7912", \
-                        "0.057191, 0.066169, 0.088594, 0.14640, 0.29924, 0.70677, 1.7950", \
-                        "0.064345, 0.073277, 0.095735, 0.15385, 0.30683, 0.71443, 1.8026", \
-                        "0.071167, 0.080368, 0.10331, 0.16169, 0.31490, 0.72261, 1.8108", \
-                        "0.068911, 0.078497, 0.10159, 0.16032, 0.31434, 0.72221, 1.8106", \
-                        "0.033978, 0.045124, 0.069594, 0.12833, 0.28232, 0.69123, 1.7795", \
-                        "-0.095916, -0.080871, -0.050969, 0.010390, 0.16425, 0.57282, 1.6623");
+                    values ("0.055331, 0.064580, 0.087794, 0.14800, 0.30755, 0.73338, 1.8704", \
+                        "0.058810, 0.068059, 0.091339, 0.15161, 0.31123, 0.73708, 1.8742", \
+                        "0.065515, 0.074732, 0.098112, 0.15863, 0.31841, 0.74433, 1.8814", \
+                        "0.071563, 0.080975, 0.10472, 0.16551, 0.32548, 0.75145, 1.8887", \
+                        "0.068302, 0.077988, 0.10182, 0.16295, 0.32361, 0.74968, 1.8869", \
+                        "0.031844, 0.042773, 0.067720, 0.12884, 0.28958, 0.71649, 1.8537", \
+                        "-0.10012, -0.085742, -0.056207, 0.0071071, 0.16780, 0.59454, 1.7326");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.087648, 0.095215, 0.11214, 0.15089, 0.24886, 0.50905, 1.2036", \
-                        "0.092815, 0.10035, 0.11727, 0.15601, 0.25401, 0.51422, 1.2087", \
-                        "0.10707, 0.11456, 0.13145, 0.17022, 0.26829, 0.52846, 1.2230", \
-                        "0.14274, 0.15018, 0.16703, 0.20592, 0.30414, 0.56444, 1.2590", \
-                        "0.22145, 0.22951, 0.24727, 0.28667, 0.38509, 0.64540, 1.3400", \
-                        "0.36535, 0.37515, 0.39576, 0.43870, 0.53930, 0.79979, 1.4942", \
-                        "0.63589, 0.64873, 0.67456, 0.72375, 0.82774, 1.0899, 1.7849");
+                    values ("0.085642, 0.092898, 0.10944, 0.14807, 0.24654, 0.50824, 1.2071", \
+                        "0.091248, 0.098495, 0.11505, 0.15370, 0.25221, 0.51395, 1.2128", \
+                        "0.10587, 0.11307, 0.12963, 0.16832, 0.26684, 0.52865, 1.2275", \
+                        "0.14172, 0.14890, 0.16547, 0.20430, 0.30299, 0.56480, 1.2638", \
+                        "0.21960, 0.22739, 0.24492, 0.28432, 0.38316, 0.64505, 1.3440", \
+                        "0.36183, 0.37110, 0.39110, 0.43376, 0.53475, 0.79679, 1.4957", \
+                        "0.63060, 0.64258, 0.66731, 0.71562, 0.81965, 1.0834, 1.7827");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026647, 0.037611, 0.067700, 0.14880, 0.36551, 0.94414, 2.4895", \
-                        "0.026681, 0.037658, 0.067677, 0.14873, 0.36566, 0.94414, 2.4899", \
-                        "0.027019, 0.037812, 0.067735, 0.14873, 0.36566, 0.94428, 2.4897", \
-                        "0.028865, 0.039500, 0.068934, 0.14917, 0.36552, 0.94418, 2.4896", \
-                        "0.032467, 0.042250, 0.070367, 0.15049, 0.36629, 0.94433, 2.4897", \
-                        "0.041584, 0.050027, 0.075127, 0.15162, 0.36773, 0.94554, 2.4899", \
-                        "0.059480, 0.068630, 0.089994, 0.15801, 0.36853, 0.94656, 2.4913");
+                    values ("0.031031, 0.042761, 0.074389, 0.15971, 0.38781, 0.99671, 2.6231", \
+                        "0.031048, 0.042734, 0.074435, 0.15968, 0.38794, 0.99687, 2.6232", \
+                        "0.031319, 0.042894, 0.074400, 0.15970, 0.38794, 0.99672, 2.6233", \
+                        "0.032926, 0.044344, 0.075409, 0.16011, 0.38789, 0.99689, 2.6233", \
+                        "0.036103, 0.046597, 0.076622, 0.16107, 0.38848, 0.99693, 2.6231", \
+                        "0.044375, 0.053520, 0.080646, 0.16214, 0.38953, 0.99775, 2.6233", \
+                        "0.061471, 0.070734, 0.093918, 0.16772, 0.39024, 0.99900, 2.6241");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022441, 0.029143, 0.046548, 0.093708, 0.22458, 0.57863, 1.5247", \
-                        "0.022445, 0.029162, 0.046550, 0.093743, 0.22459, 0.57876, 1.5252", \
-                        "0.022484, 0.029186, 0.046579, 0.093765, 0.22454, 0.57864, 1.5250", \
-                        "0.022677, 0.029343, 0.046715, 0.093771, 0.22456, 0.57873, 1.5252", \
-                        "0.026136, 0.032758, 0.049166, 0.094746, 0.22474, 0.57863, 1.5247", \
-                        "0.035026, 0.041716, 0.058168, 0.10201, 0.22812, 0.57915, 1.5247", \
-                        "0.050159, 0.057719, 0.074492, 0.11562, 0.23513, 0.58308, 1.5264");
+                    values ("0.024892, 0.031645, 0.049339, 0.097269, 0.23006, 0.58922, 1.5495", \
+                        "0.024858, 0.031649, 0.049334, 0.097235, 0.23008, 0.58940, 1.5495", \
+                        "0.024930, 0.031642, 0.049356, 0.097330, 0.23001, 0.58941, 1.5494", \
+                        "0.025042, 0.031794, 0.049437, 0.097286, 0.23008, 0.58923, 1.5490", \
+                        "0.028611, 0.035157, 0.052008, 0.098326, 0.23021, 0.58934, 1.5491", \
+                        "0.037103, 0.043633, 0.060310, 0.10512, 0.23355, 0.58983, 1.5494", \
+                        "0.051796, 0.058904, 0.075516, 0.11757, 0.23975, 0.59345, 1.5501");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0037376, 0.0046414, 0.0069099, 0.012786, 0.028379, 0.069993, 0.18112", \
-                        "0.0036265, 0.0045193, 0.0068007, 0.012693, 0.028289, 0.069900, 0.18103", \
-                        "0.0034206, 0.0043106, 0.0065929, 0.012511, 0.028130, 0.069775, 0.18088", \
-                        "0.0032257, 0.0040908, 0.0063643, 0.012298, 0.027956, 0.069587, 0.18072", \
-                        "0.0031194, 0.0039715, 0.0062271, 0.012162, 0.027829, 0.069504, 0.18064", \
-                        "0.0033202, 0.0041542, 0.0063799, 0.012298, 0.027969, 0.069667, 0.18083", \
-                        "0.0042661, 0.0050795, 0.0072679, 0.013145, 0.028800, 0.070507, 0.18169");
+                    values ("0.0036001, 0.0044793, 0.0067255, 0.012587, 0.028173, 0.069787, 0.18091", \
+                        "0.0034920, 0.0043691, 0.0066237, 0.012500, 0.028093, 0.069709, 0.18083", \
+                        "0.0033153, 0.0041866, 0.0064512, 0.012353, 0.027963, 0.069586, 0.18071", \
+                        "0.0031426, 0.0040034, 0.0062611, 0.012180, 0.027818, 0.069451, 0.18058", \
+                        "0.0030657, 0.0039145, 0.0061600, 0.012083, 0.027737, 0.069397, 0.18053", \
+                        "0.0032851, 0.0041157, 0.0063360, 0.012240, 0.027900, 0.069578, 0.18074", \
+                        "0.0042378, 0.0050474, 0.0072300, 0.013086, 0.028719, 0.070413, 0.18159");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0082049, 0.0074801, 0.0054311, -0.00029950, -0.015840, -0.057447, -0.16854", \
-                        "0.0080036, 0.0072768, 0.0052263, -0.00050227, -0.016022, -0.057641, -0.16876", \
-                        "0.0078116, 0.0070778, 0.0050190, -0.00070542, -0.016235, -0.057841, -0.16889", \
-                        "0.0076588, 0.0068973, 0.0048569, -0.00086007, -0.016355, -0.057928, -0.16911", \
-                        "0.0076185, 0.0068538, 0.0047768, -0.00092006, -0.016385, -0.057930, -0.16906", \
-                        "0.0078913, 0.0071038, 0.0049960, -0.00070682, -0.016150, -0.057671, -0.16875", \
-                        "0.0089101, 0.0080907, 0.0059387, 0.00019617, -0.015251, -0.056748, -0.16780");
+                    values ("0.0078111, 0.0070565, 0.0049561, -0.00082584, -0.016393, -0.058003, -0.16913", \
+                        "0.0076761, 0.0069202, 0.0048206, -0.00095682, -0.016521, -0.058133, -0.16925", \
+                        "0.0075375, 0.0067793, 0.0046786, -0.0010901, -0.016647, -0.058254, -0.16937", \
+                        "0.0074242, 0.0066604, 0.0045619, -0.0011864, -0.016720, -0.058315, -0.16943", \
+                        "0.0074199, 0.0066437, 0.0045397, -0.0011889, -0.016695, -0.058265, -0.16937", \
+                        "0.0077148, 0.0069198, 0.0047974, -0.00093761, -0.016422, -0.057973, -0.16907", \
+                        "0.0087406, 0.0079244, 0.0057674, 0.0000021105, -0.015484, -0.057027, -0.16811");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053702, 0.062732, 0.085136, 0.14284, 0.29558, 0.70308, 1.7912", \
-                        "0.057191, 0.066169, 0.088594, 0.14640, 0.29924, 0.70677, 1.7950", \
-                        "0.064345, 0.073277, 0.095735, 0.15385, 0.30683, 0.71443, 1.8026", \
-                        "0.071167, 0.080368, 0.10331, 0.16169, 0.31490, 0.72261, 1.8108", \
-                        "0.068911, 0.078497, 0.10159, 0.16032, 0.31434, 0.72221, 1.8106", \
-                        "0.033978, 0.045124, 0.069594, 0.12833, 0.28232, 0.69123, 1.7795", \
-                        "-0.095916, -0.080871, -0.050969, 0.010390, 0.16425, 0.57282, 1.6623");
+                    values ("0.055331, 0.064580, 0.087794, 0.14800, 0.30755, 0.73338, 1.8704", \
+                        "0.058810, 0.068059, 0.091339, 0.15161, 0.31123, 0.73708, 1.8742", \
+                        "0.065515, 0.074732, 0.098112, 0.15863, 0.31841, 0.74433, 1.8814", \
+                        "0.071563, 0.080975, 0.10472, 0.16551, 0.32548, 0.75145, 1.8887", \
+                        "0.068302, 0.077988, 0.10182, 0.16295, 0.32361, 0.74968, 1.8869", \
+                        "0.031844, 0.042773, 0.067720, 0.12884, 0.28958, 0.71649, 1.8537", \
+                        "-0.10012, -0.085742, -0.056207, 0.0071071, 0.16780, 0.59454, 1.7326");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.087648, 0.095215, 0.11214, 0.15089, 0.24886, 0.50905, 1.2036", \
-                        "0.092815, 0.10035, 0.11727, 0.15601, 0.25401, 0.51422, 1.2087", \
-                        "0.10707, 0.11456, 0.13145, 0.17022, 0.26829, 0.52846, 1.2230", \
-                        "0.14274, 0.15018, 0.16703, 0.20592, 0.30414, 0.56444, 1.2590", \
-                        "0.22145, 0.22951, 0.24727, 0.28667, 0.38509, 0.64540, 1.3400", \
-                        "0.36535, 0.37515, 0.39576, 0.43870, 0.53930, 0.79979, 1.4942", \
-                        "0.63589, 0.64873, 0.67456, 0.72375, 0.82774, 1.0899, 1.7849");
+                    values ("0.085642, 0.092898, 0.10944, 0.14807, 0.24654, 0.50824, 1.2071", \
+                        "0.091248, 0.098495, 0.11505, 0.15370, 0.25221, 0.51395, 1.2128", \
+                        "0.10587, 0.11307, 0.12963, 0.16832, 0.26684, 0.52865, 1.2275", \
+                        "0.14172, 0.14890, 0.16547, 0.20430, 0.30299, 0.56480, 1.2638", \
+                        "0.21960, 0.22739, 0.24492, 0.28432, 0.38316, 0.64505, 1.3440", \
+                        "0.36183, 0.37110, 0.39110, 0.43376, 0.53475, 0.79679, 1.4957", \
+                        "0.63060, 0.64258, 0.66731, 0.71562, 0.81965, 1.0834, 1.7827");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026647, 0.037611, 0.067700, 0.14880, 0.36551, 0.94414, 2.4895", \
-                        "0.026681, 0.037658, 0.067677, 0.14873, 0.36566, 0.94414, 2.4899", \
-                        "0.027019, 0.037812, 0.067735, 0.14873, 0.36566, 0.94428, 2.4897", \
-                        "0.028865, 0.039500, 0.068934, 0.14917, 0.36552, 0.94418, 2.4896", \
-                        "0.032467, 0.042250, 0.070367, 0.15049, 0.36629, 0.94433, 2.4897", \
-                        "0.041584, 0.050027, 0.075127, 0.15162, 0.36773, 0.94554, 2.4899", \
-                        "0.059480, 0.068630, 0.089994, 0.15801, 0.36853, 0.94656, 2.4913");
+                    values ("0.031031, 0.042761, 0.074389, 0.15971, 0.38781, 0.99671, 2.6231", \
+                        "0.031048, 0.042734, 0.074435, 0.15968, 0.38794, 0.99687, 2.6232", \
+                        "0.031319, 0.042894, 0.074400, 0.15970, 0.38794, 0.99672, 2.6233", \
+                        "0.032926, 0.044344, 0.075409, 0.16011, 0.38789, 0.99689, 2.6233", \
+                        "0.036103, 0.046597, 0.076622, 0.16107, 0.38848, 0.99693, 2.6231", \
+                        "0.044375, 0.053520, 0.080646, 0.16214, 0.38953, 0.99775, 2.6233", \
+                        "0.061471, 0.070734, 0.093918, 0.16772, 0.39024, 0.99900, 2.6241");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022441, 0.029143, 0.046548, 0.093708, 0.22458, 0.57863, 1.5247", \
-                        "0.022445, 0.029162, 0.046550, 0.093743, 0.22459, 0.57876, 1.5252", \
-                        "0.022484, 0.029186, 0.046579, 0.093765, 0.22454, 0.57864, 1.5250", \
-                        "0.022677, 0.029343, 0.046715, 0.093771, 0.22456, 0.57873, 1.5252", \
-                        "0.026136, 0.032758, 0.049166, 0.094746, 0.22474, 0.57863, 1.5247", \
-                        "0.035026, 0.041716, 0.058168, 0.10201, 0.22812, 0.57915, 1.5247", \
-                        "0.050159, 0.057719, 0.074492, 0.11562, 0.23513, 0.58308, 1.5264");
+                    values ("0.024892, 0.031645, 0.049339, 0.097269, 0.23006, 0.58922, 1.5495", \
+                        "0.024858, 0.031649, 0.049334, 0.097235, 0.23008, 0.58940, 1.5495", \
+                        "0.024930, 0.031642, 0.049356, 0.097330, 0.23001, 0.58941, 1.5494", \
+                        "0.025042, 0.031794, 0.049437, 0.097286, 0.23008, 0.58923, 1.5490", \
+                        "0.028611, 0.035157, 0.052008, 0.098326, 0.23021, 0.58934, 1.5491", \
+                        "0.037103, 0.043633, 0.060310, 0.10512, 0.23355, 0.58983, 1.5494", \
+                        "0.051796, 0.058904, 0.075516, 0.11757, 0.23975, 0.59345, 1.5501");
                 }
             }
         }

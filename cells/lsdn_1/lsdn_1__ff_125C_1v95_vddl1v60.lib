@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021393;
-            rise_capacitance : 0.0021397;
-            fall_capacitance : 0.0021389;
+            capacitance : 0.0021100;
+            rise_capacitance : 0.0021102;
+            fall_capacitance : 0.0021098;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.13214;
+            max_capacitance : 0.12216;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049537, 0.057205, 0.076101, 0.12440, 0.25172, 0.59100, 1.4968", \
-                        "0.052914, 0.060525, 0.079424, 0.12781, 0.25517, 0.59445, 1.5003", \
-                        "0.060174, 0.067731, 0.086591, 0.13505, 0.26265, 0.60200, 1.5078", \
-                        "0.067770, 0.075580, 0.094748, 0.14345, 0.27112, 0.61072, 1.5166", \
-                        "0.068099, 0.076561, 0.096166, 0.14494, 0.27326, 0.61287, 1.5189", \
-                        "0.043105, 0.053478, 0.075249, 0.12462, 0.25272, 0.59304, 1.4991", \
-                        "-0.051992, -0.038385, -0.010502, 0.043866, 0.17329, 0.51377, 1.4206");
+                    values ("0.050670, 0.058577, 0.078212, 0.12864, 0.26186, 0.61723, 1.5659", \
+                        "0.054086, 0.061951, 0.081619, 0.13214, 0.26542, 0.62074, 1.5695", \
+                        "0.061046, 0.068827, 0.088495, 0.13913, 0.27263, 0.62801, 1.5768", \
+                        "0.067995, 0.075966, 0.095846, 0.14669, 0.28036, 0.63592, 1.5846", \
+                        "0.067570, 0.076023, 0.096213, 0.14717, 0.28125, 0.63688, 1.5858", \
+                        "0.041621, 0.051620, 0.073516, 0.12492, 0.25894, 0.61513, 1.5640", \
+                        "-0.055513, -0.042425, -0.015064, 0.040401, 0.17576, 0.53214, 1.4816");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070041, 0.076407, 0.090717, 0.12358, 0.20691, 0.42808, 1.0183", \
-                        "0.074612, 0.080959, 0.095247, 0.12812, 0.21147, 0.43259, 1.0229", \
-                        "0.087049, 0.093348, 0.10761, 0.14052, 0.22394, 0.44511, 1.0354", \
-                        "0.11742, 0.12373, 0.13801, 0.17102, 0.25455, 0.47579, 1.0662", \
-                        "0.17304, 0.18036, 0.19627, 0.23096, 0.31494, 0.53615, 1.1266", \
-                        "0.26959, 0.27852, 0.29714, 0.33482, 0.42056, 0.64285, 1.2330", \
-                        "0.45341, 0.46450, 0.48756, 0.53163, 0.62163, 0.84444, 1.4357");
+                    values ("0.068846, 0.074951, 0.088973, 0.12178, 0.20550, 0.42817, 1.0226", \
+                        "0.073716, 0.079818, 0.093832, 0.12666, 0.21040, 0.43301, 1.0274", \
+                        "0.086438, 0.092506, 0.10652, 0.13942, 0.22321, 0.44597, 1.0404", \
+                        "0.11686, 0.12296, 0.13704, 0.17005, 0.25400, 0.47676, 1.0712", \
+                        "0.17182, 0.17883, 0.19439, 0.22902, 0.31346, 0.53612, 1.1306", \
+                        "0.26805, 0.27646, 0.29441, 0.33168, 0.41771, 0.64142, 1.2356", \
+                        "0.45217, 0.46265, 0.48484, 0.52799, 0.61801, 0.84214, 1.4375");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022598, 0.031425, 0.055897, 0.12239, 0.30089, 0.77735, 2.0492", \
-                        "0.022626, 0.031503, 0.055896, 0.12243, 0.30084, 0.77722, 2.0491", \
-                        "0.023045, 0.031738, 0.056029, 0.12241, 0.30094, 0.77727, 2.0493", \
-                        "0.025248, 0.033633, 0.057265, 0.12290, 0.30106, 0.77731, 2.0493", \
-                        "0.029957, 0.037429, 0.059355, 0.12398, 0.30173, 0.77742, 2.0494", \
-                        "0.039242, 0.046714, 0.066062, 0.12635, 0.30247, 0.77843, 2.0494", \
-                        "0.054761, 0.064129, 0.083968, 0.13751, 0.30652, 0.77984, 2.0506");
+                    values ("0.026219, 0.035723, 0.061757, 0.13224, 0.32080, 0.82443, 2.1692", \
+                        "0.026241, 0.035737, 0.061734, 0.13220, 0.32076, 0.82451, 2.1693", \
+                        "0.026605, 0.036003, 0.061825, 0.13216, 0.32072, 0.82456, 2.1694", \
+                        "0.028525, 0.037513, 0.062869, 0.13241, 0.32100, 0.82430, 2.1693", \
+                        "0.032588, 0.040767, 0.064558, 0.13350, 0.32142, 0.82453, 2.1694", \
+                        "0.041337, 0.049109, 0.070258, 0.13524, 0.32202, 0.82518, 2.1696", \
+                        "0.056378, 0.065874, 0.086459, 0.14505, 0.32571, 0.82689, 2.1704");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018733, 0.024386, 0.039030, 0.079026, 0.19006, 0.49042, 1.2930", \
-                        "0.018762, 0.024390, 0.039042, 0.078994, 0.19007, 0.49028, 1.2931", \
-                        "0.018812, 0.024462, 0.039060, 0.079045, 0.19009, 0.49029, 1.2931", \
-                        "0.019584, 0.025088, 0.039477, 0.079171, 0.19011, 0.49032, 1.2930", \
-                        "0.024785, 0.030380, 0.044363, 0.082364, 0.19086, 0.49029, 1.2930", \
-                        "0.032834, 0.038951, 0.052955, 0.088926, 0.19460, 0.49189, 1.2931", \
-                        "0.045416, 0.052654, 0.068154, 0.10312, 0.20178, 0.49468, 1.2948");
+                    values ("0.020839, 0.026570, 0.041586, 0.082364, 0.19534, 0.50102, 1.3173", \
+                        "0.020865, 0.026555, 0.041584, 0.082342, 0.19540, 0.50087, 1.3176", \
+                        "0.020875, 0.026628, 0.041608, 0.082362, 0.19538, 0.50099, 1.3176", \
+                        "0.021640, 0.027194, 0.041958, 0.082484, 0.19539, 0.50107, 1.3171", \
+                        "0.026716, 0.032281, 0.046616, 0.085685, 0.19616, 0.50092, 1.3178", \
+                        "0.034581, 0.040446, 0.054489, 0.091563, 0.19971, 0.50248, 1.3176", \
+                        "0.046976, 0.053824, 0.069016, 0.10478, 0.20643, 0.50472, 1.3192");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0050339, 0.0062095, 0.0092028, 0.016919, 0.037284, 0.091671, 0.23682", \
-                        "0.0048609, 0.0060208, 0.0090149, 0.016746, 0.037135, 0.091483, 0.23666", \
-                        "0.0045987, 0.0057515, 0.0087254, 0.016489, 0.036910, 0.091325, 0.23647", \
-                        "0.0044585, 0.0055788, 0.0085342, 0.016295, 0.036754, 0.091165, 0.23633", \
-                        "0.0047120, 0.0058023, 0.0087220, 0.016454, 0.036930, 0.091380, 0.23656", \
-                        "0.0060617, 0.0071135, 0.0099701, 0.017647, 0.038099, 0.092564, 0.23778", \
-                        "0.010132, 0.011147, 0.013920, 0.021484, 0.041858, 0.096295, 0.24153");
+                    values ("0.0048864, 0.0060446, 0.0090087, 0.016699, 0.037068, 0.091436, 0.23658", \
+                        "0.0047299, 0.0058812, 0.0088477, 0.016553, 0.036933, 0.091303, 0.23645", \
+                        "0.0045129, 0.0056456, 0.0086128, 0.016346, 0.036751, 0.091135, 0.23629", \
+                        "0.0044105, 0.0055211, 0.0084602, 0.016202, 0.036637, 0.091043, 0.23621", \
+                        "0.0046841, 0.0057701, 0.0086787, 0.016407, 0.036849, 0.091292, 0.23646", \
+                        "0.0060165, 0.0070635, 0.0099086, 0.017565, 0.038004, 0.092446, 0.23764", \
+                        "0.010052, 0.011041, 0.013770, 0.021245, 0.041523, 0.095916, 0.24113");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010381, 0.0094262, 0.0067429, -0.00073013, -0.021004, -0.075338, -0.22047", \
-                        "0.010150, 0.0091863, 0.0065046, -0.00096160, -0.021244, -0.075565, -0.22072", \
-                        "0.0099547, 0.0089797, 0.0062763, -0.0011819, -0.021454, -0.075748, -0.22088", \
-                        "0.0098821, 0.0088898, 0.0061737, -0.0012653, -0.021480, -0.075776, -0.22091", \
-                        "0.010269, 0.0092406, 0.0064898, -0.00096611, -0.021150, -0.075399, -0.22048", \
-                        "0.011722, 0.010638, 0.0078223, 0.00031838, -0.019869, -0.074085, -0.21913", \
-                        "0.015784, 0.014629, 0.011702, 0.0040964, -0.016142, -0.070361, -0.21540");
+                    values ("0.0098816, 0.0088878, 0.0061356, -0.0014135, -0.021740, -0.076084, -0.22122", \
+                        "0.0097229, 0.0087271, 0.0059757, -0.0015669, -0.021888, -0.076229, -0.22137", \
+                        "0.0095779, 0.0085754, 0.0058263, -0.0016997, -0.022005, -0.076339, -0.22147", \
+                        "0.0095721, 0.0085527, 0.0057994, -0.0017023, -0.021975, -0.076291, -0.22142", \
+                        "0.0099933, 0.0089536, 0.0061738, -0.0013334, -0.021584, -0.075875, -0.22099", \
+                        "0.011458, 0.010376, 0.0075457, 0.0000014571, -0.020257, -0.074545, -0.21964", \
+                        "0.015468, 0.014334, 0.011417, 0.0037918, -0.016512, -0.070824, -0.21594");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049537, 0.057205, 0.076101, 0.12440, 0.25172, 0.59100, 1.4968", \
-                        "0.052914, 0.060525, 0.079424, 0.12781, 0.25517, 0.59445, 1.5003", \
-                        "0.060174, 0.067731, 0.086591, 0.13505, 0.26265, 0.60200, 1.5078", \
-                        "0.067770, 0.075580, 0.094748, 0.14345, 0.27112, 0.61072, 1.5166", \
-                        "0.068099, 0.076561, 0.096166, 0.14494, 0.27326, 0.61287, 1.5189", \
-                        "0.043105, 0.053478, 0.075249, 0.12462, 0.25272, 0.59304, 1.4991", \
-                        "-0.051992, -0.038385, -0.010502, 0.043866, 0.17329, 0.51377, 1.4206");
+                    values ("0.050670, 0.058577, 0.078212, 0.12864, 0.26186, 0.61723, 1.5659", \
+                        "0.054086, 0.061951, 0.081619, 0.13214, 0.26542, 0.62074, 1.5695", \
+                        "0.061046, 0.068827, 0.088495, 0.13913, 0.27263, 0.62801, 1.5768", \
+                        "0.067995, 0.075966, 0.095846, 0.14669, 0.28036, 0.63592, 1.5846", \
+                        "0.067570, 0.076023, 0.096213, 0.14717, 0.28125, 0.63688, 1.5858", \
+                        "0.041621, 0.051620, 0.073516, 0.12492, 0.25894, 0.61513, 1.5640", \
+                        "-0.055513, -0.042425, -0.015064, 0.040401, 0.17576, 0.53214, 1.4816");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070041, 0.076407, 0.090717, 0.12358, 0.20691, 0.42808, 1.0183", \
-                        "0.074612, 0.080959, 0.095247, 0.12812, 0.21147, 0.43259, 1.0229", \
-                        "0.087049, 0.093348, 0.10761, 0.14052, 0.22394, 0.44511, 1.0354", \
-                        "0.11742, 0.12373, 0.13801, 0.17102, 0.25455, 0.47579, 1.0662", \
-                        "0.17304, 0.18036, 0.19627, 0.23096, 0.31494, 0.53615, 1.1266", \
-                        "0.26959, 0.27852, 0.29714, 0.33482, 0.42056, 0.64285, 1.2330", \
-                        "0.45341, 0.46450, 0.48756, 0.53163, 0.62163, 0.84444, 1.4357");
+                    values ("0.068846, 0.074951, 0.088973, 0.12178, 0.20550, 0.42817, 1.0226", \
+                        "0.073716, 0.079818, 0.093832, 0.12666, 0.21040, 0.43301, 1.0274", \
+                        "0.086438, 0.092506, 0.10652, 0.13942, 0.22321, 0.44597, 1.0404", \
+                        "0.11686, 0.12296, 0.13704, 0.17005, 0.25400, 0.47676, 1.0712", \
+                        "0.17182, 0.17883, 0.19439, 0.22902, 0.31346, 0.53612, 1.1306", \
+                        "0.26805, 0.27646, 0.29441, 0.33168, 0.41771, 0.64142, 1.2356", \
+                        "0.45217, 0.46265, 0.48484, 0.52799, 0.61801, 0.84214, 1.4375");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022598, 0.031425, 0.055897, 0.12239, 0.30089, 0.77735, 2.0492", \
-                        "0.022626, 0.031503, 0.055896, 0.12243, 0.30084, 0.77722, 2.0491", \
-                        "0.023045, 0.031738, 0.056029, 0.12241, 0.30094, 0.77727, 2.0493", \
-                        "0.025248, 0.033633, 0.057265, 0.12290, 0.30106, 0.77731, 2.0493", \
-                        "0.029957, 0.037429, 0.059355, 0.12398, 0.30173, 0.77742, 2.0494", \
-                        "0.039242, 0.046714, 0.066062, 0.12635, 0.30247, 0.77843, 2.0494", \
-                        "0.054761, 0.064129, 0.083968, 0.13751, 0.30652, 0.77984, 2.0506");
+                    values ("0.026219, 0.035723, 0.061757, 0.13224, 0.32080, 0.82443, 2.1692", \
+                        "0.026241, 0.035737, 0.061734, 0.13220, 0.32076, 0.82451, 2.1693", \
+                        "0.026605, 0.036003, 0.061825, 0.13216, 0.32072, 0.82456, 2.1694", \
+                        "0.028525, 0.037513, 0.062869, 0.13241, 0.32100, 0.82430, 2.1693", \
+                        "0.032588, 0.040767, 0.064558, 0.13350, 0.32142, 0.82453, 2.1694", \
+                        "0.041337, 0.049109, 0.070258, 0.13524, 0.32202, 0.82518, 2.1696", \
+                        "0.056378, 0.065874, 0.086459, 0.14505, 0.32571, 0.82689, 2.1704");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018733, 0.024386, 0.039030, 0.079026, 0.19006, 0.49042, 1.2930", \
-                        "0.018762, 0.024390, 0.039042, 0.078994, 0.19007, 0.49028, 1.2931", \
-                        "0.018812, 0.024462, 0.039060, 0.079045, 0.19009, 0.49029, 1.2931", \
-                        "0.019584, 0.025088, 0.039477, 0.079171, 0.19011, 0.49032, 1.2930", \
-                        "0.024785, 0.030380, 0.044363, 0.082364, 0.19086, 0.49029, 1.2930", \
-                        "0.032834, 0.038951, 0.052955, 0.088926, 0.19460, 0.49189, 1.2931", \
-                        "0.045416, 0.052654, 0.068154, 0.10312, 0.20178, 0.49468, 1.2948");
+                    values ("0.020839, 0.026570, 0.041586, 0.082364, 0.19534, 0.50102, 1.3173", \
+                        "0.020865, 0.026555, 0.041584, 0.082342, 0.19540, 0.50087, 1.3176", \
+                        "0.020875, 0.026628, 0.041608, 0.082362, 0.19538, 0.50099, 1.3176", \
+                        "0.021640, 0.027194, 0.041958, 0.082484, 0.19539, 0.50107, 1.3171", \
+                        "0.026716, 0.032281, 0.046616, 0.085685, 0.19616, 0.50092, 1.3178", \
+                        "0.034581, 0.040446, 0.054489, 0.091563, 0.19971, 0.50248, 1.3176", \
+                        "0.046976, 0.053824, 0.069016, 0.10478, 0.20643, 0.50472, 1.3192");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0022481;
-            rise_capacitance : 0.0022472;
-            fall_capacitance : 0.0022489;
+            capacitance : 0.0022037;
+            rise_capacitance : 0.0022037;
+            fall_capacitance : 0.0022038;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.15090;
+            max_capacitance : 0.13916;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047373, 0.054240, 0.071087, 0.11393, 0.22650, 0.52643, 1.3269", \
-                        "0.050648, 0.057479, 0.074309, 0.11719, 0.22989, 0.52977, 1.3302", \
-                        "0.058168, 0.064895, 0.081612, 0.12451, 0.23740, 0.53737, 1.3379", \
-                        "0.067277, 0.074297, 0.091261, 0.13430, 0.24723, 0.54727, 1.3478", \
-                        "0.073208, 0.081042, 0.098676, 0.14169, 0.25492, 0.55510, 1.3556", \
-                        "0.065417, 0.075048, 0.095468, 0.13992, 0.25323, 0.55376, 1.3543", \
-                        "0.017477, 0.029284, 0.055088, 0.10639, 0.22327, 0.52618, 1.3271");
+                    values ("0.048198, 0.055270, 0.072812, 0.11752, 0.23546, 0.54976, 1.3887", \
+                        "0.051569, 0.058601, 0.076119, 0.12093, 0.23887, 0.55315, 1.3922", \
+                        "0.058895, 0.065839, 0.083260, 0.12815, 0.24628, 0.56062, 1.3996", \
+                        "0.067501, 0.074628, 0.092231, 0.13722, 0.25546, 0.56986, 1.4089", \
+                        "0.072836, 0.080563, 0.098627, 0.14361, 0.26210, 0.57663, 1.4157", \
+                        "0.063823, 0.073178, 0.093516, 0.13966, 0.25828, 0.57307, 1.4121", \
+                        "0.012632, 0.024206, 0.049693, 0.10152, 0.22356, 0.54055, 1.3797");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059456, 0.065104, 0.077839, 0.10718, 0.18171, 0.37956, 0.90755", \
-                        "0.063266, 0.068885, 0.081596, 0.11095, 0.18552, 0.38339, 0.91136", \
-                        "0.073726, 0.079305, 0.091980, 0.12137, 0.19600, 0.39390, 0.92189", \
-                        "0.096540, 0.10247, 0.11557, 0.14515, 0.21983, 0.41776, 0.94587", \
-                        "0.13270, 0.13944, 0.15402, 0.18536, 0.26099, 0.45890, 0.98691", \
-                        "0.19488, 0.20289, 0.21995, 0.25417, 0.33091, 0.52984, 1.0578", \
-                        "0.31053, 0.32039, 0.34153, 0.38277, 0.46570, 0.66618, 1.1951");
+                    values ("0.058667, 0.064100, 0.076578, 0.10589, 0.18082, 0.38005, 0.91202", \
+                        "0.062717, 0.068125, 0.080605, 0.10994, 0.18491, 0.38419, 0.91608", \
+                        "0.073434, 0.078817, 0.091294, 0.12069, 0.19572, 0.39507, 0.92699", \
+                        "0.096200, 0.10192, 0.11485, 0.14445, 0.21950, 0.41884, 0.95069", \
+                        "0.13237, 0.13880, 0.15298, 0.18417, 0.26021, 0.45941, 0.99124", \
+                        "0.19520, 0.20280, 0.21923, 0.25304, 0.33003, 0.53024, 1.0618", \
+                        "0.31240, 0.32178, 0.34216, 0.38273, 0.46577, 0.66748, 1.2000");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020407, 0.028028, 0.049168, 0.10732, 0.26385, 0.68146, 1.7964", \
-                        "0.020424, 0.028048, 0.049185, 0.10733, 0.26366, 0.68123, 1.7964", \
-                        "0.020902, 0.028344, 0.049296, 0.10734, 0.26369, 0.68120, 1.7967", \
-                        "0.023400, 0.030493, 0.050708, 0.10780, 0.26365, 0.68131, 1.7963", \
-                        "0.028457, 0.035079, 0.053522, 0.10894, 0.26443, 0.68157, 1.7965", \
-                        "0.037227, 0.044640, 0.062122, 0.11339, 0.26588, 0.68252, 1.7968", \
-                        "0.051017, 0.060455, 0.081044, 0.12923, 0.27509, 0.68705, 1.7975");
+                    values ("0.023468, 0.031724, 0.054355, 0.11613, 0.28210, 0.72461, 1.9066", \
+                        "0.023491, 0.031753, 0.054372, 0.11621, 0.28210, 0.72475, 1.9067", \
+                        "0.023897, 0.032036, 0.054473, 0.11621, 0.28208, 0.72472, 1.9066", \
+                        "0.026111, 0.033754, 0.055651, 0.11653, 0.28212, 0.72458, 1.9068", \
+                        "0.030693, 0.037721, 0.057990, 0.11749, 0.28244, 0.72478, 1.9064", \
+                        "0.039200, 0.046697, 0.065651, 0.12123, 0.28396, 0.72559, 1.9070", \
+                        "0.052736, 0.062038, 0.083021, 0.13535, 0.29215, 0.72961, 1.9075");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016666, 0.021640, 0.034663, 0.070328, 0.16960, 0.43802, 1.1550", \
-                        "0.016655, 0.021657, 0.034671, 0.070332, 0.16954, 0.43800, 1.1551", \
-                        "0.016761, 0.021772, 0.034751, 0.070316, 0.16959, 0.43798, 1.1551", \
-                        "0.019003, 0.023896, 0.036238, 0.070831, 0.16961, 0.43777, 1.1546", \
-                        "0.023706, 0.028772, 0.041127, 0.074563, 0.17108, 0.43803, 1.1548", \
-                        "0.030998, 0.036689, 0.049370, 0.081063, 0.17397, 0.43955, 1.1552", \
-                        "0.044257, 0.050951, 0.065623, 0.097801, 0.18495, 0.44329, 1.1570");
+                    values ("0.018544, 0.023607, 0.036996, 0.073515, 0.17470, 0.44833, 1.1795", \
+                        "0.018514, 0.023627, 0.037020, 0.073473, 0.17469, 0.44860, 1.1799", \
+                        "0.018590, 0.023682, 0.037052, 0.073554, 0.17473, 0.44867, 1.1797", \
+                        "0.020844, 0.025800, 0.038576, 0.074065, 0.17476, 0.44868, 1.1800", \
+                        "0.025356, 0.030342, 0.043002, 0.077615, 0.17634, 0.44864, 1.1801", \
+                        "0.032567, 0.038054, 0.050804, 0.083480, 0.17901, 0.45040, 1.1803", \
+                        "0.045854, 0.052239, 0.066647, 0.099622, 0.18961, 0.45384, 1.1823");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0064850, 0.0079593, 0.011740, 0.021551, 0.047457, 0.11622, 0.29993", \
-                        "0.0062435, 0.0077079, 0.011503, 0.021332, 0.047140, 0.11599, 0.29970", \
-                        "0.0060219, 0.0074485, 0.011217, 0.021045, 0.046877, 0.11575, 0.29950", \
-                        "0.0062080, 0.0075816, 0.011283, 0.021097, 0.047016, 0.11589, 0.29961", \
-                        "0.0075564, 0.0088862, 0.012505, 0.022250, 0.048137, 0.11706, 0.30081", \
-                        "0.011948, 0.013218, 0.016716, 0.026304, 0.052105, 0.12100, 0.30480", \
-                        "0.023568, 0.024714, 0.028038, 0.037369, 0.062905, 0.13163, 0.31540");
+                    values ("0.0063359, 0.0077979, 0.011569, 0.021336, 0.047143, 0.11596, 0.29967", \
+                        "0.0061374, 0.0075896, 0.011355, 0.021137, 0.046955, 0.11578, 0.29949", \
+                        "0.0059635, 0.0073844, 0.011132, 0.020934, 0.046781, 0.11562, 0.29934", \
+                        "0.0061820, 0.0075590, 0.011250, 0.021039, 0.046921, 0.11579, 0.29952", \
+                        "0.0074984, 0.0088305, 0.012447, 0.022170, 0.048043, 0.11694, 0.30068", \
+                        "0.011775, 0.013023, 0.016475, 0.025980, 0.051736, 0.12060, 0.30437", \
+                        "0.023138, 0.024276, 0.027515, 0.036599, 0.061757, 0.13030, 0.31402");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012852, 0.011624, 0.0082162, -0.0012369, -0.026891, -0.095639, -0.27931", \
-                        "0.012618, 0.011381, 0.0079643, -0.0014839, -0.027139, -0.095873, -0.27951", \
-                        "0.012472, 0.011212, 0.0077832, -0.0016471, -0.027266, -0.095987, -0.27964", \
-                        "0.012819, 0.011504, 0.0080292, -0.0014087, -0.026979, -0.095670, -0.27928", \
-                        "0.014330, 0.012964, 0.0094000, -0.000097098, -0.025651, -0.094314, -0.27791", \
-                        "0.018709, 0.017240, 0.013555, 0.0039314, -0.021691, -0.090331, -0.27390", \
-                        "0.030111, 0.028507, 0.024552, 0.014670, -0.011135, -0.079840, -0.26343");
+                    values ("0.012234, 0.010958, 0.0074584, -0.0021014, -0.027825, -0.096603, -0.28030", \
+                        "0.012070, 0.010790, 0.0072902, -0.0022597, -0.027973, -0.096746, -0.28043", \
+                        "0.011992, 0.010700, 0.0072013, -0.0023238, -0.028011, -0.096771, -0.28045", \
+                        "0.012395, 0.011075, 0.0075456, -0.0019775, -0.027640, -0.096382, -0.28006", \
+                        "0.013938, 0.012569, 0.0089782, -0.00058596, -0.026249, -0.094981, -0.27865", \
+                        "0.018250, 0.016808, 0.013116, 0.0034524, -0.022279, -0.091045, -0.27470", \
+                        "0.029406, 0.027846, 0.023938, 0.014048, -0.011848, -0.080739, -0.26452");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_125C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047373, 0.054240, 0.071087, 0.11393, 0.22650, 0.52643, 1.3269", \
-                        "0.050648, 0.057479, 0.074309, 0.11719, 0.22989, 0.52977, 1.3302", \
-                        "0.058168, 0.064895, 0.081612, 0.12451, 0.23740, 0.53737, 1.3379", \
-                        "0.067277, 0.074297, 0.091261, 0.13430, 0.24723, 0.54727, 1.3478", \
-                        "0.073208, 0.081042, 0.098676, 0.14169, 0.25492, 0.55510, 1.3556", \
-                        "0.065417, 0.075048, 0.095468, 0.13992, 0.25323, 0.55376, 1.3543", \
-                        "0.017477, 0.029284, 0.055088, 0.10639, 0.22327, 0.52618, 1.3271");
+                    values ("0.048198, 0.055270, 0.072812, 0.11752, 0.23546, 0.54976, 1.3887", \
+                        "0.051569, 0.058601, 0.076119, 0.12093, 0.23887, 0.55315, 1.3922", \
+                        "0.058895, 0.065839, 0.083260, 0.12815, 0.24628, 0.56062, 1.3996", \
+                        "0.067501, 0.074628, 0.092231, 0.13722, 0.25546, 0.56986, 1.4089", \
+                        "0.072836, 0.080563, 0.098627, 0.14361, 0.26210, 0.57663, 1.4157", \
+                        "0.063823, 0.073178, 0.093516, 0.13966, 0.25828, 0.57307, 1.4121", \
+                        "0.012632, 0.024206, 0.049693, 0.10152, 0.22356, 0.54055, 1.3797");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059456, 0.065104, 0.077839, 0.10718, 0.18171, 0.37956, 0.90755", \
-                        "0.063266, 0.068885, 0.081596, 0.11095, 0.18552, 0.38339, 0.91136", \
-                        "0.073726, 0.079305, 0.091980, 0.12137, 0.19600, 0.39390, 0.92189", \
-                        "0.096540, 0.10247, 0.11557, 0.14515, 0.21983, 0.41776, 0.94587", \
-                        "0.13270, 0.13944, 0.15402, 0.18536, 0.26099, 0.45890, 0.98691", \
-                        "0.19488, 0.20289, 0.21995, 0.25417, 0.33091, 0.52984, 1.0578", \
-                        "0.31053, 0.32039, 0.34153, 0.38277, 0.46570, 0.66618, 1.1951");
+                    values ("0.058667, 0.064100, 0.076578, 0.10589, 0.18082, 0.38005, 0.91202", \
+                        "0.062717, 0.068125, 0.080605, 0.10994, 0.18491, 0.38419, 0.91608", \
+                        "0.073434, 0.078817, 0.091294, 0.12069, 0.19572, 0.39507, 0.92699", \
+                        "0.096200, 0.10192, 0.11485, 0.14445, 0.21950, 0.41884, 0.95069", \
+                        "0.13237, 0.13880, 0.15298, 0.18417, 0.26021, 0.45941, 0.99124", \
+                        "0.19520, 0.20280, 0.21923, 0.25304, 0.33003, 0.53024, 1.0618", \
+                        "0.31240, 0.32178, 0.34216, 0.38273, 0.46577, 0.66748, 1.2000");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020407, 0.028028, 0.049168, 0.10732, 0.26385, 0.68146, 1.7964", \
-                        "0.020424, 0.028048, 0.049185, 0.10733, 0.26366, 0.68123, 1.7964", \
-                        "0.020902, 0.028344, 0.049296, 0.10734, 0.26369, 0.68120, 1.7967", \
-                        "0.023400, 0.030493, 0.050708, 0.10780, 0.26365, 0.68131, 1.7963", \
-                        "0.028457, 0.035079, 0.053522, 0.10894, 0.26443, 0.68157, 1.7965", \
-                        "0.037227, 0.044640, 0.062122, 0.11339, 0.26588, 0.68252, 1.7968", \
-                        "0.051017, 0.060455, 0.081044, 0.12923, 0.27509, 0.68705, 1.7975");
+                    values ("0.023468, 0.031724, 0.054355, 0.11613, 0.28210, 0.72461, 1.9066", \
+                        "0.023491, 0.031753, 0.054372, 0.11621, 0.28210, 0.72475, 1.9067", \
+                        "0.023897, 0.032036, 0.054473, 0.11621, 0.28208, 0.72472, 1.9066", \
+                        "0.026111, 0.033754, 0.055651, 0.11653, 0.28212, 0.72458, 1.9068", \
+                        "0.030693, 0.037721, 0.057990, 0.11749, 0.28244, 0.72478, 1.9064", \
+                        "0.039200, 0.046697, 0.065651, 0.12123, 0.28396, 0.72559, 1.9070", \
+                        "0.052736, 0.062038, 0.083021, 0.13535, 0.29215, 0.72961, 1.9075");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016666, 0.021640, 0.034663, 0.070328, 0.16960, 0.43802, 1.1550", \
-                        "0.016655, 0.021657, 0.034671, 0.070332, 0.16954, 0.43800, 1.1551", \
-                        "0.016761, 0.021772, 0.034751, 0.070316, 0.16959, 0.43798, 1.1551", \
-                        "0.019003, 0.023896, 0.036238, 0.070831, 0.16961, 0.43777, 1.1546", \
-                        "0.023706, 0.028772, 0.041127, 0.074563, 0.17108, 0.43803, 1.1548", \
-                        "0.030998, 0.036689, 0.049370, 0.081063, 0.17397, 0.43955, 1.1552", \
-                        "0.044257, 0.050951, 0.065623, 0.097801, 0.18495, 0.44329, 1.1570");
+                    values ("0.018544, 0.023607, 0.036996, 0.073515, 0.17470, 0.44833, 1.1795", \
+                        "0.018514, 0.023627, 0.037020, 0.073473, 0.17469, 0.44860, 1.1799", \
+                        "0.018590, 0.023682, 0.037052, 0.073554, 0.17473, 0.44867, 1.1797", \
+                        "0.020844, 0.025800, 0.038576, 0.074065, 0.17476, 0.44868, 1.1800", \
+                        "0.025356, 0.030342, 0.043002, 0.077615, 0.17634, 0.44864, 1.1801", \
+                        "0.032567, 0.038054, 0.050804, 0.083480, 0.17901, 0.45040, 1.1803", \
+                        "0.045854, 0.052239, 0.066647, 0.099622, 0.18961, 0.45384, 1.1823");
                 }
             }
         }

@@ -52,9 +52,9 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v00") {
     }
     cell ("gatelabs__lsdn_1") {
         area : 40.038;
-        cell_leakage_power : 0.0023340;
+        cell_leakage_power : 0.0023341;
         leakage_power () {
-            value : 0.0020006;
+            value : 0.0020007;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018414;
-            rise_capacitance : 0.0018423;
-            fall_capacitance : 0.0018404;
+            capacitance : 0.0018529;
+            rise_capacitance : 0.0018530;
+            fall_capacitance : 0.0018527;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.0068077;
+            max_capacitance : 0.0063251;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28561, 0.38213, 0.63468, 1.3046, 3.0928, 7.8685, 20.622", \
-                        "0.28868, 0.38603, 0.63966, 1.3099, 3.0979, 7.8735, 20.627", \
-                        "0.29676, 0.39472, 0.64979, 1.3213, 3.1092, 7.8844, 20.638", \
-                        "0.30832, 0.40634, 0.66235, 1.3358, 3.1245, 7.8994, 20.652", \
-                        "0.31804, 0.41550, 0.67156, 1.3465, 3.1372, 7.9125, 20.665", \
-                        "0.30797, 0.40696, 0.66504, 1.3399, 3.1326, 7.9095, 20.662", \
-                        "0.24126, 0.33914, 0.59662, 1.2765, 3.0691, 7.8480, 20.602");
+                    values ("0.31050, 0.40735, 0.66287, 1.3433, 3.1619, 8.0195, 20.993", \
+                        "0.31214, 0.40996, 0.66678, 1.3479, 3.1665, 8.0241, 20.997", \
+                        "0.31870, 0.41705, 0.67519, 1.3576, 3.1763, 8.0338, 21.007", \
+                        "0.32859, 0.42697, 0.68595, 1.3700, 3.1893, 8.0469, 21.019", \
+                        "0.33639, 0.43448, 0.69344, 1.3785, 3.1996, 8.0572, 21.029", \
+                        "0.32427, 0.42368, 0.68428, 1.3695, 3.1919, 8.0508, 21.023", \
+                        "0.25343, 0.35189, 0.61205, 1.3014, 3.1236, 7.9843, 20.957");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.86437, 0.89834, 0.96514, 1.0888, 1.3378, 1.9422, 3.5500", \
-                        "0.85565, 0.88948, 0.95605, 1.0799, 1.3290, 1.9335, 3.5413", \
-                        "0.86349, 0.89701, 0.96336, 1.0871, 1.3364, 1.9408, 3.5486", \
-                        "0.90675, 0.94009, 1.0064, 1.1301, 1.3792, 1.9839, 3.5917", \
-                        "1.0230, 1.0563, 1.1226, 1.2463, 1.4954, 2.1000, 3.7078", \
-                        "1.3022, 1.3356, 1.4020, 1.5257, 1.7747, 2.3790, 3.9868", \
-                        "1.9531, 1.9866, 2.0532, 2.1774, 2.4264, 3.0305, 4.6382");
+                    values ("0.78786, 0.81841, 0.88038, 0.99960, 1.2461, 1.8526, 3.4680", \
+                        "0.78610, 0.81642, 0.87831, 0.99750, 1.2440, 1.8506, 3.4660", \
+                        "0.79896, 0.82896, 0.89086, 1.0100, 1.2565, 1.8631, 3.4785", \
+                        "0.84507, 0.87508, 0.93689, 1.0560, 1.3024, 1.9090, 3.5244", \
+                        "0.96316, 0.99325, 1.0549, 1.1740, 1.4204, 2.0267, 3.6424", \
+                        "1.2435, 1.2736, 1.3354, 1.4545, 1.7008, 2.3071, 3.9224", \
+                        "1.8953, 1.9256, 1.9876, 2.1070, 2.3534, 2.9596, 4.5747");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.32384, 0.47845, 0.89125, 1.9935, 4.9371, 12.797, 33.787", \
-                        "0.32396, 0.47840, 0.89124, 1.9935, 4.9371, 12.797, 33.787", \
-                        "0.32392, 0.47848, 0.89121, 1.9935, 4.9370, 12.797, 33.787", \
-                        "0.32382, 0.47842, 0.89123, 1.9935, 4.9370, 12.797, 33.787", \
-                        "0.32663, 0.47957, 0.89123, 1.9935, 4.9370, 12.797, 33.787", \
-                        "0.33202, 0.48618, 0.89614, 1.9939, 4.9371, 12.797, 33.787", \
-                        "0.33163, 0.48675, 0.90157, 2.0007, 4.9383, 12.797, 33.787");
+                    values ("0.36979, 0.52646, 0.94493, 2.0627, 5.0473, 13.018, 34.303", \
+                        "0.36986, 0.52648, 0.94496, 2.0627, 5.0474, 13.018, 34.303", \
+                        "0.36981, 0.52642, 0.94496, 2.0627, 5.0473, 13.018, 34.303", \
+                        "0.36986, 0.52646, 0.94496, 2.0627, 5.0476, 13.018, 34.303", \
+                        "0.37218, 0.52756, 0.94493, 2.0627, 5.0474, 13.018, 34.303", \
+                        "0.37706, 0.53255, 0.94893, 2.0630, 5.0475, 13.018, 34.303", \
+                        "0.37586, 0.53302, 0.95319, 2.0684, 5.0482, 13.018, 34.303");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15889, 0.17992, 0.22536, 0.32712, 0.60345, 1.4197, 3.6805", \
-                        "0.15890, 0.18012, 0.22568, 0.32748, 0.60357, 1.4198, 3.6805", \
-                        "0.15912, 0.18029, 0.22582, 0.32758, 0.60355, 1.4198, 3.6804", \
-                        "0.15909, 0.18029, 0.22602, 0.32751, 0.60356, 1.4198, 3.6804", \
-                        "0.15906, 0.18046, 0.22599, 0.32767, 0.60358, 1.4197, 3.6805", \
-                        "0.15933, 0.18062, 0.22607, 0.32754, 0.60349, 1.4197, 3.6805", \
-                        "0.15992, 0.18128, 0.22653, 0.32746, 0.60359, 1.4198, 3.6805");
+                    values ("0.15304, 0.17291, 0.21678, 0.31855, 0.59923, 1.4245, 3.6988", \
+                        "0.15327, 0.17309, 0.21701, 0.31854, 0.59932, 1.4245, 3.6989", \
+                        "0.15325, 0.17311, 0.21708, 0.31866, 0.59932, 1.4245, 3.6987", \
+                        "0.15338, 0.17324, 0.21707, 0.31856, 0.59937, 1.4245, 3.6988", \
+                        "0.15334, 0.17322, 0.21705, 0.31860, 0.59928, 1.4245, 3.6989", \
+                        "0.15360, 0.17353, 0.21721, 0.31857, 0.59929, 1.4245, 3.6989", \
+                        "0.15455, 0.17392, 0.21755, 0.31862, 0.59938, 1.4246, 3.6988");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0011416, 0.0015672, 0.0026795, 0.0052088, 0.013593, 0.034565, 0.080732", \
-                        "0.0011320, 0.0015600, 0.0026776, 0.0052164, 0.013594, 0.034556, 0.080869", \
-                        "0.0011140, 0.0015477, 0.0026768, 0.0052337, 0.013597, 0.034572, 0.081053", \
-                        "0.0010923, 0.0015284, 0.0026663, 0.0052681, 0.013599, 0.034613, 0.081500", \
-                        "0.0010660, 0.0014962, 0.0026405, 0.0053393, 0.013601, 0.034679, 0.082516", \
-                        "0.0010389, 0.0014706, 0.0026061, 0.0054639, 0.013586, 0.034770, 0.084571", \
-                        "0.0010037, 0.0014328, 0.0025668, 0.0055475, 0.013551, 0.034787, 0.087962");
+                    values ("0.0010202, 0.0014379, 0.0025458, 0.0049599, 0.013456, 0.034353, 0.079604", \
+                        "0.0010006, 0.0014250, 0.0025415, 0.0049659, 0.013455, 0.034362, 0.079692", \
+                        "0.00098100, 0.0014089, 0.0025343, 0.0049813, 0.013457, 0.034382, 0.079898", \
+                        "0.00096167, 0.0013904, 0.0025213, 0.0050212, 0.013458, 0.034425, 0.080376", \
+                        "0.00094127, 0.0013682, 0.0025023, 0.0051127, 0.013455, 0.034503, 0.081450", \
+                        "0.00091584, 0.0013433, 0.0024751, 0.0052770, 0.013442, 0.034601, 0.083668", \
+                        "0.00088493, 0.0013116, 0.0024418, 0.0054074, 0.013413, 0.034648, 0.087334");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0044833, 0.0040892, 0.0030005, 0.000025464, -0.0079404, -0.029186, -0.085891", \
-                        "0.0043547, 0.0039581, 0.0028631, -0.00011303, -0.0080753, -0.029317, -0.086013", \
-                        "0.0042524, 0.0038486, 0.0027544, -0.00022292, -0.0081838, -0.029423, -0.086090", \
-                        "0.0041866, 0.0037934, 0.0026868, -0.00028334, -0.0082575, -0.029491, -0.086150", \
-                        "0.0041437, 0.0037414, 0.0026443, -0.00033203, -0.0082997, -0.029532, -0.086230", \
-                        "0.0041084, 0.0037079, 0.0026117, -0.00036089, -0.0083198, -0.029564, -0.086272", \
-                        "0.0040779, 0.0036752, 0.0025795, -0.00038676, -0.0083410, -0.029586, -0.086290");
+                    values ("0.0042389, 0.0038356, 0.0027310, -0.00024960, -0.0082102, -0.029449, -0.086150", \
+                        "0.0041635, 0.0037575, 0.0026507, -0.00032980, -0.0082877, -0.029526, -0.086224", \
+                        "0.0040989, 0.0036912, 0.0025829, -0.00039731, -0.0083548, -0.029592, -0.086291", \
+                        "0.0040544, 0.0036462, 0.0025378, -0.00044204, -0.0083994, -0.029637, -0.086336", \
+                        "0.0040236, 0.0036153, 0.0025079, -0.00047165, -0.0084295, -0.029666, -0.086366", \
+                        "0.0039990, 0.0035911, 0.0024867, -0.00048931, -0.0084471, -0.029687, -0.086388", \
+                        "0.0039729, 0.0035653, 0.0024623, -0.00050725, -0.0084620, -0.029701, -0.086404");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28561, 0.38213, 0.63468, 1.3046, 3.0928, 7.8685, 20.622", \
-                        "0.28868, 0.38603, 0.63966, 1.3099, 3.0979, 7.8735, 20.627", \
-                        "0.29676, 0.39472, 0.64979, 1.3213, 3.1092, 7.8844, 20.638", \
-                        "0.30832, 0.40634, 0.66235, 1.3358, 3.1245, 7.8994, 20.652", \
-                        "0.31804, 0.41550, 0.67156, 1.3465, 3.1372, 7.9125, 20.665", \
-                        "0.30797, 0.40696, 0.66504, 1.3399, 3.1326, 7.9095, 20.662", \
-                        "0.24126, 0.33914, 0.59662, 1.2765, 3.0691, 7.8480, 20.602");
+                    values ("0.31050, 0.40735, 0.66287, 1.3433, 3.1619, 8.0195, 20.993", \
+                        "0.31214, 0.40996, 0.66678, 1.3479, 3.1665, 8.0241, 20.997", \
+                        "0.31870, 0.41705, 0.67519, 1.3576, 3.1763, 8.0338, 21.007", \
+                        "0.32859, 0.42697, 0.68595, 1.3700, 3.1893, 8.0469, 21.019", \
+                        "0.33639, 0.43448, 0.69344, 1.3785, 3.1996, 8.0572, 21.029", \
+                        "0.32427, 0.42368, 0.68428, 1.3695, 3.1919, 8.0508, 21.023", \
+                        "0.25343, 0.35189, 0.61205, 1.3014, 3.1236, 7.9843, 20.957");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.86437, 0.89834, 0.96514, 1.0888, 1.3378, 1.9422, 3.5500", \
-                        "0.85565, 0.88948, 0.95605, 1.0799, 1.3290, 1.9335, 3.5413", \
-                        "0.86349, 0.89701, 0.96336, 1.0871, 1.3364, 1.9408, 3.5486", \
-                        "0.90675, 0.94009, 1.0064, 1.1301, 1.3792, 1.9839, 3.5917", \
-                        "1.0230, 1.0563, 1.1226, 1.2463, 1.4954, 2.1000, 3.7078", \
-                        "1.3022, 1.3356, 1.4020, 1.5257, 1.7747, 2.3790, 3.9868", \
-                        "1.9531, 1.9866, 2.0532, 2.1774, 2.4264, 3.0305, 4.6382");
+                    values ("0.78786, 0.81841, 0.88038, 0.99960, 1.2461, 1.8526, 3.4680", \
+                        "0.78610, 0.81642, 0.87831, 0.99750, 1.2440, 1.8506, 3.4660", \
+                        "0.79896, 0.82896, 0.89086, 1.0100, 1.2565, 1.8631, 3.4785", \
+                        "0.84507, 0.87508, 0.93689, 1.0560, 1.3024, 1.9090, 3.5244", \
+                        "0.96316, 0.99325, 1.0549, 1.1740, 1.4204, 2.0267, 3.6424", \
+                        "1.2435, 1.2736, 1.3354, 1.4545, 1.7008, 2.3071, 3.9224", \
+                        "1.8953, 1.9256, 1.9876, 2.1070, 2.3534, 2.9596, 4.5747");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.32384, 0.47845, 0.89125, 1.9935, 4.9371, 12.797, 33.787", \
-                        "0.32396, 0.47840, 0.89124, 1.9935, 4.9371, 12.797, 33.787", \
-                        "0.32392, 0.47848, 0.89121, 1.9935, 4.9370, 12.797, 33.787", \
-                        "0.32382, 0.47842, 0.89123, 1.9935, 4.9370, 12.797, 33.787", \
-                        "0.32663, 0.47957, 0.89123, 1.9935, 4.9370, 12.797, 33.787", \
-                        "0.33202, 0.48618, 0.89614, 1.9939, 4.9371, 12.797, 33.787", \
-                        "0.33163, 0.48675, 0.90157, 2.0007, 4.9383, 12.797, 33.787");
+                    values ("0.36979, 0.52646, 0.94493, 2.0627, 5.0473, 13.018, 34.303", \
+                        "0.36986, 0.52648, 0.94496, 2.0627, 5.0474, 13.018, 34.303", \
+                        "0.36981, 0.52642, 0.94496, 2.0627, 5.0473, 13.018, 34.303", \
+                        "0.36986, 0.52646, 0.94496, 2.0627, 5.0476, 13.018, 34.303", \
+                        "0.37218, 0.52756, 0.94493, 2.0627, 5.0474, 13.018, 34.303", \
+                        "0.37706, 0.53255, 0.94893, 2.0630, 5.0475, 13.018, 34.303", \
+                        "0.37586, 0.53302, 0.95319, 2.0684, 5.0482, 13.018, 34.303");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15889, 0.17992, 0.22536, 0.32712, 0.60345, 1.4197, 3.6805", \
-                        "0.15890, 0.18012, 0.22568, 0.32748, 0.60357, 1.4198, 3.6805", \
-                        "0.15912, 0.18029, 0.22582, 0.32758, 0.60355, 1.4198, 3.6804", \
-                        "0.15909, 0.18029, 0.22602, 0.32751, 0.60356, 1.4198, 3.6804", \
-                        "0.15906, 0.18046, 0.22599, 0.32767, 0.60358, 1.4197, 3.6805", \
-                        "0.15933, 0.18062, 0.22607, 0.32754, 0.60349, 1.4197, 3.6805", \
-                        "0.15992, 0.18128, 0.22653, 0.32746, 0.60359, 1.4198, 3.6805");
+                    values ("0.15304, 0.17291, 0.21678, 0.31855, 0.59923, 1.4245, 3.6988", \
+                        "0.15327, 0.17309, 0.21701, 0.31854, 0.59932, 1.4245, 3.6989", \
+                        "0.15325, 0.17311, 0.21708, 0.31866, 0.59932, 1.4245, 3.6987", \
+                        "0.15338, 0.17324, 0.21707, 0.31856, 0.59937, 1.4245, 3.6988", \
+                        "0.15334, 0.17322, 0.21705, 0.31860, 0.59928, 1.4245, 3.6989", \
+                        "0.15360, 0.17353, 0.21721, 0.31857, 0.59929, 1.4245, 3.6989", \
+                        "0.15455, 0.17392, 0.21755, 0.31862, 0.59938, 1.4246, 3.6988");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018789;
-            rise_capacitance : 0.0018789;
-            fall_capacitance : 0.0018788;
+            capacitance : 0.0018774;
+            rise_capacitance : 0.0018772;
+            fall_capacitance : 0.0018776;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.038132;
+            max_capacitance : 0.035793;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.087632, 0.10990, 0.16805, 0.32077, 0.72779, 1.8148, 4.7178", \
-                        "0.091225, 0.11390, 0.17230, 0.32538, 0.73245, 1.8194, 4.7224", \
-                        "0.099996, 0.12268, 0.18144, 0.33505, 0.74233, 1.8293, 4.7321", \
-                        "0.11196, 0.13454, 0.19314, 0.34725, 0.75513, 1.8422, 4.7450", \
-                        "0.11981, 0.14266, 0.20223, 0.35701, 0.76536, 1.8527, 4.7556", \
-                        "0.11212, 0.13480, 0.19375, 0.34909, 0.75911, 1.8469, 4.7500", \
-                        "0.047589, 0.070171, 0.12872, 0.28330, 0.69343, 1.7833, 4.6866");
+                    values ("0.094321, 0.11737, 0.17725, 0.33576, 0.75877, 1.8887, 4.9062", \
+                        "0.097895, 0.12103, 0.18137, 0.34023, 0.76336, 1.8932, 4.9108", \
+                        "0.10587, 0.12898, 0.18970, 0.34906, 0.77239, 1.9023, 4.9198", \
+                        "0.11643, 0.13964, 0.20030, 0.36007, 0.78380, 1.9138, 4.9313", \
+                        "0.12320, 0.14652, 0.20786, 0.36825, 0.79239, 1.9227, 4.9402", \
+                        "0.11344, 0.13654, 0.19740, 0.35824, 0.78372, 1.9143, 4.9320", \
+                        "0.044643, 0.067713, 0.12838, 0.28836, 0.71399, 1.8462, 4.8639");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19852, 0.20930, 0.23240, 0.28234, 0.40178, 0.71532, 1.5527", \
-                        "0.20362, 0.21438, 0.23749, 0.28742, 0.40685, 0.72041, 1.5578", \
-                        "0.22173, 0.23244, 0.25543, 0.30538, 0.42480, 0.73835, 1.5758", \
-                        "0.26905, 0.27977, 0.30280, 0.35276, 0.47214, 0.78574, 1.6232", \
-                        "0.38200, 0.39266, 0.41578, 0.46584, 0.58527, 0.89888, 1.7362", \
-                        "0.64576, 0.65649, 0.67970, 0.72992, 0.84955, 1.1631, 2.0005", \
-                        "1.2574, 1.2685, 1.2922, 1.3428, 1.4626, 1.7762, 2.6135");
+                    values ("0.18776, 0.19778, 0.22001, 0.26944, 0.38933, 0.70480, 1.5477", \
+                        "0.19435, 0.20435, 0.22655, 0.27599, 0.39585, 0.71136, 1.5543", \
+                        "0.21350, 0.22344, 0.24567, 0.29507, 0.41493, 0.73046, 1.5733", \
+                        "0.26139, 0.27136, 0.29354, 0.34302, 0.46290, 0.77841, 1.6212", \
+                        "0.37460, 0.38458, 0.40688, 0.45639, 0.57636, 0.89187, 1.7347", \
+                        "0.63846, 0.64848, 0.67089, 0.72059, 0.84062, 1.1561, 1.9989", \
+                        "1.2484, 1.2590, 1.2820, 1.3322, 1.4523, 1.7679, 2.6106");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066852, 0.098774, 0.18315, 0.40935, 1.0133, 2.6262, 6.9332", \
-                        "0.067172, 0.098664, 0.18322, 0.40930, 1.0133, 2.6262, 6.9332", \
-                        "0.067138, 0.098814, 0.18326, 0.40927, 1.0133, 2.6262, 6.9331", \
-                        "0.068263, 0.099521, 0.18317, 0.40933, 1.0133, 2.6262, 6.9332", \
-                        "0.069637, 0.10135, 0.18593, 0.41055, 1.0133, 2.6261, 6.9331", \
-                        "0.070116, 0.10160, 0.18639, 0.41311, 1.0152, 2.6262, 6.9331", \
-                        "0.074213, 0.10397, 0.18727, 0.41322, 1.0180, 2.6284, 6.9332");
+                    values ("0.078353, 0.11097, 0.19844, 0.43284, 1.0587, 2.7302, 7.1936", \
+                        "0.078402, 0.11095, 0.19842, 0.43281, 1.0587, 2.7301, 7.1936", \
+                        "0.078143, 0.11092, 0.19833, 0.43274, 1.0587, 2.7302, 7.1936", \
+                        "0.079502, 0.11158, 0.19854, 0.43270, 1.0587, 2.7302, 7.1936", \
+                        "0.080171, 0.11323, 0.20059, 0.43368, 1.0587, 2.7302, 7.1936", \
+                        "0.080751, 0.11321, 0.20072, 0.43569, 1.0602, 2.7302, 7.1936", \
+                        "0.084123, 0.11521, 0.20173, 0.43567, 1.0623, 2.7318, 7.1936");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038175, 0.046689, 0.068025, 0.12283, 0.27553, 0.69903, 1.8367", \
-                        "0.038107, 0.046746, 0.068003, 0.12283, 0.27558, 0.69900, 1.8369", \
-                        "0.038182, 0.046749, 0.068059, 0.12283, 0.27558, 0.69901, 1.8368", \
-                        "0.038210, 0.046763, 0.068073, 0.12283, 0.27558, 0.69908, 1.8369", \
-                        "0.038320, 0.046890, 0.068104, 0.12285, 0.27558, 0.69908, 1.8368", \
-                        "0.038603, 0.047172, 0.068344, 0.12291, 0.27553, 0.69908, 1.8366", \
-                        "0.041838, 0.049808, 0.070044, 0.12370, 0.27573, 0.69904, 1.8368");
+                    values ("0.040201, 0.048687, 0.069978, 0.12532, 0.27988, 0.70760, 1.8559", \
+                        "0.040239, 0.048692, 0.069955, 0.12531, 0.27988, 0.70761, 1.8558", \
+                        "0.040268, 0.048715, 0.069966, 0.12531, 0.27986, 0.70759, 1.8559", \
+                        "0.040284, 0.048730, 0.069979, 0.12530, 0.27987, 0.70757, 1.8558", \
+                        "0.040330, 0.048827, 0.069937, 0.12529, 0.27987, 0.70761, 1.8559", \
+                        "0.040664, 0.049075, 0.070117, 0.12534, 0.27984, 0.70760, 1.8561", \
+                        "0.044522, 0.052495, 0.072475, 0.12635, 0.28010, 0.70755, 1.8558");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0021874, 0.0028128, 0.0044372, 0.0087249, 0.020167, 0.050556, 0.12681", \
-                        "0.0021528, 0.0027822, 0.0044205, 0.0087196, 0.020164, 0.050555, 0.12682", \
-                        "0.0021054, 0.0027377, 0.0043822, 0.0087021, 0.020154, 0.050547, 0.12685", \
-                        "0.0020428, 0.0026722, 0.0043208, 0.0086565, 0.020129, 0.050533, 0.12695", \
-                        "0.0019552, 0.0025874, 0.0042367, 0.0085747, 0.020065, 0.050505, 0.12723", \
-                        "0.0018697, 0.0024902, 0.0041287, 0.0084673, 0.019969, 0.050487, 0.12793", \
-                        "0.0017826, 0.0024005, 0.0040355, 0.0083649, 0.019867, 0.050460, 0.12927");
+                    values ("0.0020420, 0.0026594, 0.0042736, 0.0085550, 0.019995, 0.050288, 0.12489", \
+                        "0.0019980, 0.0026227, 0.0042520, 0.0085456, 0.019989, 0.050284, 0.12490", \
+                        "0.0019502, 0.0025758, 0.0042152, 0.0085259, 0.019977, 0.050278, 0.12495", \
+                        "0.0018957, 0.0025207, 0.0041611, 0.0084857, 0.019950, 0.050271, 0.12508", \
+                        "0.0018311, 0.0024504, 0.0040873, 0.0084175, 0.019899, 0.050267, 0.12545", \
+                        "0.0017517, 0.0023685, 0.0040012, 0.0083293, 0.019822, 0.050279, 0.12633", \
+                        "0.0016800, 0.0022941, 0.0039231, 0.0082452, 0.019738, 0.050300, 0.12808");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0060002, 0.0054428, 0.0038816, -0.00039197, -0.011848, -0.042432, -0.12408", \
-                        "0.0058479, 0.0052876, 0.0037253, -0.00054769, -0.012013, -0.042556, -0.12420", \
-                        "0.0057238, 0.0051653, 0.0035976, -0.00067427, -0.012128, -0.042754, -0.12431", \
-                        "0.0056406, 0.0050775, 0.0035143, -0.00076123, -0.012210, -0.042803, -0.12444", \
-                        "0.0055722, 0.0050051, 0.0034418, -0.00081521, -0.012259, -0.042846, -0.12449", \
-                        "0.0054974, 0.0049274, 0.0033662, -0.00087632, -0.012308, -0.042885, -0.12453", \
-                        "0.0054234, 0.0048490, 0.0032878, -0.00094688, -0.012358, -0.042920, -0.12457");
+                    values ("0.0056808, 0.0051065, 0.0035238, -0.00076123, -0.012219, -0.042800, -0.12445", \
+                        "0.0055912, 0.0050155, 0.0034327, -0.00085153, -0.012309, -0.042890, -0.12454", \
+                        "0.0055124, 0.0049351, 0.0033532, -0.00093005, -0.012387, -0.042968, -0.12462", \
+                        "0.0054521, 0.0048770, 0.0032965, -0.00098269, -0.012439, -0.043021, -0.12467", \
+                        "0.0054005, 0.0048224, 0.0032462, -0.0010258, -0.012475, -0.043056, -0.12470", \
+                        "0.0053389, 0.0047606, 0.0031902, -0.0010642, -0.012503, -0.043080, -0.12473", \
+                        "0.0052805, 0.0047005, 0.0031302, -0.0011157, -0.012537, -0.043101, -0.12475");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.087632, 0.10990, 0.16805, 0.32077, 0.72779, 1.8148, 4.7178", \
-                        "0.091225, 0.11390, 0.17230, 0.32538, 0.73245, 1.8194, 4.7224", \
-                        "0.099996, 0.12268, 0.18144, 0.33505, 0.74233, 1.8293, 4.7321", \
-                        "0.11196, 0.13454, 0.19314, 0.34725, 0.75513, 1.8422, 4.7450", \
-                        "0.11981, 0.14266, 0.20223, 0.35701, 0.76536, 1.8527, 4.7556", \
-                        "0.11212, 0.13480, 0.19375, 0.34909, 0.75911, 1.8469, 4.7500", \
-                        "0.047589, 0.070171, 0.12872, 0.28330, 0.69343, 1.7833, 4.6866");
+                    values ("0.094321, 0.11737, 0.17725, 0.33576, 0.75877, 1.8887, 4.9062", \
+                        "0.097895, 0.12103, 0.18137, 0.34023, 0.76336, 1.8932, 4.9108", \
+                        "0.10587, 0.12898, 0.18970, 0.34906, 0.77239, 1.9023, 4.9198", \
+                        "0.11643, 0.13964, 0.20030, 0.36007, 0.78380, 1.9138, 4.9313", \
+                        "0.12320, 0.14652, 0.20786, 0.36825, 0.79239, 1.9227, 4.9402", \
+                        "0.11344, 0.13654, 0.19740, 0.35824, 0.78372, 1.9143, 4.9320", \
+                        "0.044643, 0.067713, 0.12838, 0.28836, 0.71399, 1.8462, 4.8639");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19852, 0.20930, 0.23240, 0.28234, 0.40178, 0.71532, 1.5527", \
-                        "0.20362, 0.21438, 0.23749, 0.28742, 0.40685, 0.72041, 1.5578", \
-                        "0.22173, 0.23244, 0.25543, 0.30538, 0.42480, 0.73835, 1.5758", \
-                        "0.26905, 0.27977, 0.30280, 0.35276, 0.47214, 0.78574, 1.6232", \
-                        "0.38200, 0.39266, 0.41578, 0.46584, 0.58527, 0.89888, 1.7362", \
-                        "0.64576, 0.65649, 0.67970, 0.72992, 0.84955, 1.1631, 2.0005", \
-                        "1.2574, 1.2685, 1.2922, 1.3428, 1.4626, 1.7762, 2.6135");
+                    values ("0.18776, 0.19778, 0.22001, 0.26944, 0.38933, 0.70480, 1.5477", \
+                        "0.19435, 0.20435, 0.22655, 0.27599, 0.39585, 0.71136, 1.5543", \
+                        "0.21350, 0.22344, 0.24567, 0.29507, 0.41493, 0.73046, 1.5733", \
+                        "0.26139, 0.27136, 0.29354, 0.34302, 0.46290, 0.77841, 1.6212", \
+                        "0.37460, 0.38458, 0.40688, 0.45639, 0.57636, 0.89187, 1.7347", \
+                        "0.63846, 0.64848, 0.67089, 0.72059, 0.84062, 1.1561, 1.9989", \
+                        "1.2484, 1.2590, 1.2820, 1.3322, 1.4523, 1.7679, 2.6106");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066852, 0.098774, 0.18315, 0.40935, 1.0133, 2.6262, 6.9332", \
-                        "0.067172, 0.098664, 0.18322, 0.40930, 1.0133, 2.6262, 6.9332", \
-                        "0.067138, 0.098814, 0.18326, 0.40927, 1.0133, 2.6262, 6.9331", \
-                        "0.068263, 0.099521, 0.18317, 0.40933, 1.0133, 2.6262, 6.9332", \
-                        "0.069637, 0.10135, 0.18593, 0.41055, 1.0133, 2.6261, 6.9331", \
-                        "0.070116, 0.10160, 0.18639, 0.41311, 1.0152, 2.6262, 6.9331", \
-                        "0.074213, 0.10397, 0.18727, 0.41322, 1.0180, 2.6284, 6.9332");
+                    values ("0.078353, 0.11097, 0.19844, 0.43284, 1.0587, 2.7302, 7.1936", \
+                        "0.078402, 0.11095, 0.19842, 0.43281, 1.0587, 2.7301, 7.1936", \
+                        "0.078143, 0.11092, 0.19833, 0.43274, 1.0587, 2.7302, 7.1936", \
+                        "0.079502, 0.11158, 0.19854, 0.43270, 1.0587, 2.7302, 7.1936", \
+                        "0.080171, 0.11323, 0.20059, 0.43368, 1.0587, 2.7302, 7.1936", \
+                        "0.080751, 0.11321, 0.20072, 0.43569, 1.0602, 2.7302, 7.1936", \
+                        "0.084123, 0.11521, 0.20173, 0.43567, 1.0623, 2.7318, 7.1936");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038175, 0.046689, 0.068025, 0.12283, 0.27553, 0.69903, 1.8367", \
-                        "0.038107, 0.046746, 0.068003, 0.12283, 0.27558, 0.69900, 1.8369", \
-                        "0.038182, 0.046749, 0.068059, 0.12283, 0.27558, 0.69901, 1.8368", \
-                        "0.038210, 0.046763, 0.068073, 0.12283, 0.27558, 0.69908, 1.8369", \
-                        "0.038320, 0.046890, 0.068104, 0.12285, 0.27558, 0.69908, 1.8368", \
-                        "0.038603, 0.047172, 0.068344, 0.12291, 0.27553, 0.69908, 1.8366", \
-                        "0.041838, 0.049808, 0.070044, 0.12370, 0.27573, 0.69904, 1.8368");
+                    values ("0.040201, 0.048687, 0.069978, 0.12532, 0.27988, 0.70760, 1.8559", \
+                        "0.040239, 0.048692, 0.069955, 0.12531, 0.27988, 0.70761, 1.8558", \
+                        "0.040268, 0.048715, 0.069966, 0.12531, 0.27986, 0.70759, 1.8559", \
+                        "0.040284, 0.048730, 0.069979, 0.12530, 0.27987, 0.70757, 1.8558", \
+                        "0.040330, 0.048827, 0.069937, 0.12529, 0.27987, 0.70761, 1.8559", \
+                        "0.040664, 0.049075, 0.070117, 0.12534, 0.27984, 0.70760, 1.8561", \
+                        "0.044522, 0.052495, 0.072475, 0.12635, 0.28010, 0.70755, 1.8558");
                 }
             }
         }

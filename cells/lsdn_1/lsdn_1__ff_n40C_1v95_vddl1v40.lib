@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0019407;
-            rise_capacitance : 0.0019399;
-            fall_capacitance : 0.0019415;
+            capacitance : 0.0019219;
+            rise_capacitance : 0.0019221;
+            fall_capacitance : 0.0019217;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.077597;
+            max_capacitance : 0.072052;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057395, 0.069255, 0.099521, 0.17831, 0.38766, 0.94649, 2.4388", \
-                        "0.061421, 0.073177, 0.10357, 0.18263, 0.39210, 0.95094, 2.4433", \
-                        "0.070273, 0.082064, 0.11247, 0.19184, 0.40145, 0.96038, 2.4527", \
-                        "0.081373, 0.093366, 0.12404, 0.20358, 0.41352, 0.97251, 2.4649", \
-                        "0.089824, 0.10170, 0.13233, 0.21259, 0.42299, 0.98227, 2.4747", \
-                        "0.081993, 0.094081, 0.12457, 0.20427, 0.41546, 0.97540, 2.4679", \
-                        "0.014298, 0.027814, 0.059091, 0.13841, 0.34872, 0.90936, 2.4026");
+                    values ("0.060873, 0.073117, 0.10474, 0.18740, 0.40751, 0.99529, 2.5648", \
+                        "0.064750, 0.077076, 0.10885, 0.19177, 0.41200, 0.99975, 2.5692", \
+                        "0.073077, 0.085265, 0.11721, 0.20039, 0.42082, 1.0086, 2.5782", \
+                        "0.083325, 0.095679, 0.12773, 0.21106, 0.43180, 1.0197, 2.5893", \
+                        "0.090674, 0.10296, 0.13493, 0.21884, 0.43987, 1.0280, 2.5977", \
+                        "0.080816, 0.093249, 0.12508, 0.20859, 0.43030, 1.0188, 2.5887", \
+                        "0.0093079, 0.022828, 0.055291, 0.13850, 0.35964, 0.94885, 2.5190");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10417, 0.11124, 0.12671, 0.16118, 0.24631, 0.47164, 1.0733", \
-                        "0.11063, 0.11769, 0.13316, 0.16764, 0.25281, 0.47812, 1.0798", \
-                        "0.12846, 0.13549, 0.15094, 0.18543, 0.27059, 0.49592, 1.0976", \
-                        "0.17222, 0.17925, 0.19471, 0.22926, 0.31446, 0.53975, 1.1414", \
-                        "0.27542, 0.28244, 0.29796, 0.33264, 0.41793, 0.64338, 1.2450", \
-                        "0.50662, 0.51456, 0.53135, 0.56719, 0.65271, 0.87801, 1.4797", \
-                        "0.97965, 0.99028, 1.0117, 1.0528, 1.1413, 1.3673, 1.9684");
+                    values ("0.10082, 0.10752, 0.12257, 0.15696, 0.24264, 0.46966, 1.0758", \
+                        "0.10793, 0.11461, 0.12966, 0.16405, 0.24975, 0.47674, 1.0829", \
+                        "0.12618, 0.13285, 0.14790, 0.18232, 0.26800, 0.49498, 1.1012", \
+                        "0.17012, 0.17679, 0.19190, 0.22639, 0.31213, 0.53915, 1.1453", \
+                        "0.27336, 0.28006, 0.29523, 0.32984, 0.41568, 0.64277, 1.2490", \
+                        "0.50294, 0.51048, 0.52691, 0.56275, 0.64883, 0.87581, 1.4821", \
+                        "0.97199, 0.98206, 1.0027, 1.0433, 1.1323, 1.3599, 1.9657");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033740, 0.049489, 0.091781, 0.20491, 0.50692, 1.3134, 3.4672", \
-                        "0.033742, 0.049501, 0.091772, 0.20486, 0.50695, 1.3134, 3.4671", \
-                        "0.033718, 0.049519, 0.091786, 0.20492, 0.50681, 1.3134, 3.4671", \
-                        "0.034955, 0.050706, 0.092475, 0.20485, 0.50694, 1.3133, 3.4673", \
-                        "0.035853, 0.051210, 0.093316, 0.20629, 0.50726, 1.3135, 3.4673", \
-                        "0.039026, 0.053300, 0.094038, 0.20669, 0.50878, 1.3142, 3.4672", \
-                        "0.049079, 0.061405, 0.098127, 0.20748, 0.50901, 1.3157, 3.4680");
+                    values ("0.039975, 0.056490, 0.10090, 0.21965, 0.53720, 1.3851, 3.6492", \
+                        "0.039938, 0.056462, 0.10091, 0.21979, 0.53727, 1.3850, 3.6492", \
+                        "0.039966, 0.056471, 0.10093, 0.21977, 0.53726, 1.3850, 3.6492", \
+                        "0.040992, 0.057489, 0.10141, 0.21973, 0.53719, 1.3851, 3.6493", \
+                        "0.041602, 0.057944, 0.10204, 0.22077, 0.53749, 1.3851, 3.6492", \
+                        "0.044375, 0.059637, 0.10276, 0.22123, 0.53876, 1.3856, 3.6491", \
+                        "0.053234, 0.066520, 0.10614, 0.22190, 0.53910, 1.3869, 3.6497");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022135, 0.028075, 0.043073, 0.082589, 0.19249, 0.49330, 1.2988", \
-                        "0.022139, 0.028083, 0.043080, 0.082576, 0.19247, 0.49332, 1.2989", \
-                        "0.022162, 0.028112, 0.043104, 0.082571, 0.19247, 0.49332, 1.2989", \
-                        "0.022230, 0.028184, 0.043138, 0.082593, 0.19248, 0.49329, 1.2989", \
-                        "0.022433, 0.028341, 0.043278, 0.082628, 0.19249, 0.49334, 1.2990", \
-                        "0.027372, 0.033055, 0.047269, 0.084834, 0.19292, 0.49332, 1.2989", \
-                        "0.041178, 0.047389, 0.061584, 0.096545, 0.19901, 0.49483, 1.2989");
+                    values ("0.024213, 0.030152, 0.045304, 0.085424, 0.19680, 0.50154, 1.3176", \
+                        "0.024220, 0.030152, 0.045271, 0.085399, 0.19679, 0.50155, 1.3176", \
+                        "0.024230, 0.030153, 0.045288, 0.085414, 0.19679, 0.50156, 1.3176", \
+                        "0.024282, 0.030222, 0.045355, 0.085398, 0.19679, 0.50153, 1.3176", \
+                        "0.024451, 0.030352, 0.045395, 0.085424, 0.19679, 0.50157, 1.3175", \
+                        "0.029461, 0.035136, 0.049436, 0.087779, 0.19727, 0.50159, 1.3175", \
+                        "0.043147, 0.048927, 0.063101, 0.098708, 0.20306, 0.50307, 1.3174");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0034105, 0.0042868, 0.0065265, 0.012389, 0.027970, 0.069583, 0.18069", \
-                        "0.0033425, 0.0042126, 0.0064693, 0.012346, 0.027938, 0.069548, 0.18065", \
-                        "0.0032257, 0.0040938, 0.0063651, 0.012260, 0.027869, 0.069484, 0.18059", \
-                        "0.0030754, 0.0039396, 0.0061946, 0.012119, 0.027760, 0.069380, 0.18049", \
-                        "0.0029179, 0.0037711, 0.0060163, 0.011933, 0.027598, 0.069256, 0.18037", \
-                        "0.0027799, 0.0036262, 0.0058609, 0.011775, 0.027440, 0.069122, 0.18026", \
-                        "0.0026772, 0.0035176, 0.0057454, 0.011642, 0.027305, 0.069001, 0.18017");
+                    values ("0.0032516, 0.0041111, 0.0063347, 0.012178, 0.027757, 0.069367, 0.18045", \
+                        "0.0031762, 0.0040362, 0.0062749, 0.012138, 0.027726, 0.069337, 0.18042", \
+                        "0.0030716, 0.0039285, 0.0061744, 0.012062, 0.027666, 0.069281, 0.18036", \
+                        "0.0029457, 0.0037970, 0.0060389, 0.011940, 0.027567, 0.069192, 0.18028", \
+                        "0.0028096, 0.0036557, 0.0058901, 0.011792, 0.027440, 0.069082, 0.18018", \
+                        "0.0026933, 0.0035349, 0.0057605, 0.011659, 0.027311, 0.068976, 0.18010", \
+                        "0.0026074, 0.0034457, 0.0056638, 0.011551, 0.027202, 0.068883, 0.18003");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0077506, 0.0070043, 0.0049021, -0.00089161, -0.016468, -0.058086, -0.16922", \
-                        "0.0075724, 0.0068252, 0.0047226, -0.0010693, -0.016647, -0.058277, -0.16940", \
-                        "0.0074243, 0.0066735, 0.0045689, -0.0012182, -0.016807, -0.058393, -0.16954", \
-                        "0.0073142, 0.0065498, 0.0044427, -0.0013321, -0.016898, -0.058524, -0.16965", \
-                        "0.0071769, 0.0064130, 0.0043119, -0.0014413, -0.016981, -0.058594, -0.16971", \
-                        "0.0070613, 0.0062895, 0.0041896, -0.0015514, -0.017062, -0.058644, -0.16976", \
-                        "0.0069717, 0.0061898, 0.0040747, -0.0016661, -0.017153, -0.058706, -0.16981");
+                    values ("0.0073478, 0.0065764, 0.0044367, -0.0013846, -0.016973, -0.058595, -0.16972", \
+                        "0.0072409, 0.0064681, 0.0043293, -0.0014893, -0.017077, -0.058699, -0.16983", \
+                        "0.0071426, 0.0063683, 0.0042314, -0.0015823, -0.017169, -0.058790, -0.16992", \
+                        "0.0070530, 0.0062767, 0.0041467, -0.0016548, -0.017232, -0.058851, -0.16998", \
+                        "0.0069513, 0.0061746, 0.0040514, -0.0017267, -0.017284, -0.058894, -0.17002", \
+                        "0.0068597, 0.0060791, 0.0039564, -0.0018053, -0.017334, -0.058929, -0.17005", \
+                        "0.0067837, 0.0059965, 0.0038679, -0.0018905, -0.017399, -0.058968, -0.17008");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057395, 0.069255, 0.099521, 0.17831, 0.38766, 0.94649, 2.4388", \
-                        "0.061421, 0.073177, 0.10357, 0.18263, 0.39210, 0.95094, 2.4433", \
-                        "0.070273, 0.082064, 0.11247, 0.19184, 0.40145, 0.96038, 2.4527", \
-                        "0.081373, 0.093366, 0.12404, 0.20358, 0.41352, 0.97251, 2.4649", \
-                        "0.089824, 0.10170, 0.13233, 0.21259, 0.42299, 0.98227, 2.4747", \
-                        "0.081993, 0.094081, 0.12457, 0.20427, 0.41546, 0.97540, 2.4679", \
-                        "0.014298, 0.027814, 0.059091, 0.13841, 0.34872, 0.90936, 2.4026");
+                    values ("0.060873, 0.073117, 0.10474, 0.18740, 0.40751, 0.99529, 2.5648", \
+                        "0.064750, 0.077076, 0.10885, 0.19177, 0.41200, 0.99975, 2.5692", \
+                        "0.073077, 0.085265, 0.11721, 0.20039, 0.42082, 1.0086, 2.5782", \
+                        "0.083325, 0.095679, 0.12773, 0.21106, 0.43180, 1.0197, 2.5893", \
+                        "0.090674, 0.10296, 0.13493, 0.21884, 0.43987, 1.0280, 2.5977", \
+                        "0.080816, 0.093249, 0.12508, 0.20859, 0.43030, 1.0188, 2.5887", \
+                        "0.0093079, 0.022828, 0.055291, 0.13850, 0.35964, 0.94885, 2.5190");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10417, 0.11124, 0.12671, 0.16118, 0.24631, 0.47164, 1.0733", \
-                        "0.11063, 0.11769, 0.13316, 0.16764, 0.25281, 0.47812, 1.0798", \
-                        "0.12846, 0.13549, 0.15094, 0.18543, 0.27059, 0.49592, 1.0976", \
-                        "0.17222, 0.17925, 0.19471, 0.22926, 0.31446, 0.53975, 1.1414", \
-                        "0.27542, 0.28244, 0.29796, 0.33264, 0.41793, 0.64338, 1.2450", \
-                        "0.50662, 0.51456, 0.53135, 0.56719, 0.65271, 0.87801, 1.4797", \
-                        "0.97965, 0.99028, 1.0117, 1.0528, 1.1413, 1.3673, 1.9684");
+                    values ("0.10082, 0.10752, 0.12257, 0.15696, 0.24264, 0.46966, 1.0758", \
+                        "0.10793, 0.11461, 0.12966, 0.16405, 0.24975, 0.47674, 1.0829", \
+                        "0.12618, 0.13285, 0.14790, 0.18232, 0.26800, 0.49498, 1.1012", \
+                        "0.17012, 0.17679, 0.19190, 0.22639, 0.31213, 0.53915, 1.1453", \
+                        "0.27336, 0.28006, 0.29523, 0.32984, 0.41568, 0.64277, 1.2490", \
+                        "0.50294, 0.51048, 0.52691, 0.56275, 0.64883, 0.87581, 1.4821", \
+                        "0.97199, 0.98206, 1.0027, 1.0433, 1.1323, 1.3599, 1.9657");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033740, 0.049489, 0.091781, 0.20491, 0.50692, 1.3134, 3.4672", \
-                        "0.033742, 0.049501, 0.091772, 0.20486, 0.50695, 1.3134, 3.4671", \
-                        "0.033718, 0.049519, 0.091786, 0.20492, 0.50681, 1.3134, 3.4671", \
-                        "0.034955, 0.050706, 0.092475, 0.20485, 0.50694, 1.3133, 3.4673", \
-                        "0.035853, 0.051210, 0.093316, 0.20629, 0.50726, 1.3135, 3.4673", \
-                        "0.039026, 0.053300, 0.094038, 0.20669, 0.50878, 1.3142, 3.4672", \
-                        "0.049079, 0.061405, 0.098127, 0.20748, 0.50901, 1.3157, 3.4680");
+                    values ("0.039975, 0.056490, 0.10090, 0.21965, 0.53720, 1.3851, 3.6492", \
+                        "0.039938, 0.056462, 0.10091, 0.21979, 0.53727, 1.3850, 3.6492", \
+                        "0.039966, 0.056471, 0.10093, 0.21977, 0.53726, 1.3850, 3.6492", \
+                        "0.040992, 0.057489, 0.10141, 0.21973, 0.53719, 1.3851, 3.6493", \
+                        "0.041602, 0.057944, 0.10204, 0.22077, 0.53749, 1.3851, 3.6492", \
+                        "0.044375, 0.059637, 0.10276, 0.22123, 0.53876, 1.3856, 3.6491", \
+                        "0.053234, 0.066520, 0.10614, 0.22190, 0.53910, 1.3869, 3.6497");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022135, 0.028075, 0.043073, 0.082589, 0.19249, 0.49330, 1.2988", \
-                        "0.022139, 0.028083, 0.043080, 0.082576, 0.19247, 0.49332, 1.2989", \
-                        "0.022162, 0.028112, 0.043104, 0.082571, 0.19247, 0.49332, 1.2989", \
-                        "0.022230, 0.028184, 0.043138, 0.082593, 0.19248, 0.49329, 1.2989", \
-                        "0.022433, 0.028341, 0.043278, 0.082628, 0.19249, 0.49334, 1.2990", \
-                        "0.027372, 0.033055, 0.047269, 0.084834, 0.19292, 0.49332, 1.2989", \
-                        "0.041178, 0.047389, 0.061584, 0.096545, 0.19901, 0.49483, 1.2989");
+                    values ("0.024213, 0.030152, 0.045304, 0.085424, 0.19680, 0.50154, 1.3176", \
+                        "0.024220, 0.030152, 0.045271, 0.085399, 0.19679, 0.50155, 1.3176", \
+                        "0.024230, 0.030153, 0.045288, 0.085414, 0.19679, 0.50156, 1.3176", \
+                        "0.024282, 0.030222, 0.045355, 0.085398, 0.19679, 0.50153, 1.3176", \
+                        "0.024451, 0.030352, 0.045395, 0.085424, 0.19679, 0.50157, 1.3175", \
+                        "0.029461, 0.035136, 0.049436, 0.087779, 0.19727, 0.50159, 1.3175", \
+                        "0.043147, 0.048927, 0.063101, 0.098708, 0.20306, 0.50307, 1.3174");
                 }
             }
         }

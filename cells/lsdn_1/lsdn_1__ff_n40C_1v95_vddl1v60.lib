@@ -52,9 +52,9 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v60") {
     }
     cell ("gatelabs__lsdn_1") {
         area : 40.038;
-        cell_leakage_power : 0.0076389;
+        cell_leakage_power : 0.0076390;
         leakage_power () {
-            value : 0.0058294;
+            value : 0.0058295;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020193;
-            rise_capacitance : 0.0020167;
-            fall_capacitance : 0.0020219;
+            capacitance : 0.0019891;
+            rise_capacitance : 0.0019895;
+            fall_capacitance : 0.0019887;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.11345;
+            max_capacitance : 0.10453;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047502, 0.055890, 0.077161, 0.13230, 0.27784, 0.66613, 1.7031", \
-                        "0.051543, 0.059852, 0.081219, 0.13643, 0.28206, 0.67037, 1.7073", \
-                        "0.060329, 0.068594, 0.089866, 0.14526, 0.29113, 0.67955, 1.7165", \
-                        "0.071304, 0.079683, 0.10115, 0.15671, 0.30278, 0.69134, 1.7283", \
-                        "0.079700, 0.088242, 0.10960, 0.16520, 0.31192, 0.70064, 1.7377", \
-                        "0.070565, 0.080009, 0.10184, 0.15718, 0.30374, 0.69314, 1.7304", \
-                        "-0.0028211, 0.0096614, 0.035034, 0.090855, 0.23678, 0.62592, 1.6638");
+                    values ("0.049649, 0.058429, 0.080704, 0.13883, 0.29257, 0.70315, 1.7995", \
+                        "0.053656, 0.062395, 0.084752, 0.14299, 0.29686, 0.70747, 1.8038", \
+                        "0.062056, 0.070705, 0.093147, 0.15147, 0.30553, 0.71621, 1.8126", \
+                        "0.072280, 0.081050, 0.10357, 0.16206, 0.31638, 0.72716, 1.8235", \
+                        "0.079667, 0.088491, 0.11091, 0.16959, 0.32424, 0.73521, 1.8316", \
+                        "0.068797, 0.078280, 0.10107, 0.15947, 0.31418, 0.72564, 1.8221", \
+                        "-0.0075465, 0.0045476, 0.030213, 0.089042, 0.24324, 0.65471, 1.7517");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072697, 0.078344, 0.090776, 0.11871, 0.18831, 0.37267, 0.86496", \
-                        "0.078859, 0.084492, 0.096924, 0.12485, 0.19443, 0.37878, 0.87116", \
-                        "0.094922, 0.10053, 0.11295, 0.14089, 0.21049, 0.39494, 0.88727", \
-                        "0.13377, 0.13936, 0.15179, 0.17982, 0.24952, 0.43399, 0.92636", \
-                        "0.22040, 0.22649, 0.23964, 0.26820, 0.33801, 0.52249, 1.0148", \
-                        "0.38701, 0.39478, 0.41058, 0.44206, 0.51351, 0.69825, 1.1904", \
-                        "0.70795, 0.71864, 0.73994, 0.77885, 0.85454, 1.0399, 1.5325");
+                    values ("0.071239, 0.076628, 0.088795, 0.11674, 0.18686, 0.37271, 0.86922", \
+                        "0.077769, 0.083158, 0.095322, 0.12329, 0.19340, 0.37929, 0.87577", \
+                        "0.094056, 0.099436, 0.11163, 0.13962, 0.20976, 0.39569, 0.89212", \
+                        "0.13306, 0.13842, 0.15065, 0.17874, 0.24894, 0.43492, 0.93140", \
+                        "0.21910, 0.22492, 0.23787, 0.26651, 0.33682, 0.52282, 1.0193", \
+                        "0.38412, 0.39139, 0.40667, 0.43796, 0.50991, 0.69618, 1.1925", \
+                        "0.70179, 0.71182, 0.73227, 0.77044, 0.84630, 1.0333, 1.5301");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023539, 0.034237, 0.063207, 0.14097, 0.34875, 0.90344, 2.3847", \
-                        "0.023574, 0.034215, 0.063184, 0.14098, 0.34873, 0.90335, 2.3846", \
-                        "0.023725, 0.034304, 0.063224, 0.14095, 0.34885, 0.90343, 2.3846", \
-                        "0.024757, 0.035325, 0.063877, 0.14119, 0.34892, 0.90356, 2.3847", \
-                        "0.026906, 0.036587, 0.064569, 0.14208, 0.34943, 0.90356, 2.3847", \
-                        "0.033062, 0.041430, 0.066825, 0.14238, 0.35020, 0.90421, 2.3846", \
-                        "0.047708, 0.055547, 0.076556, 0.14523, 0.35025, 0.90516, 2.3854");
+                    values ("0.028033, 0.039394, 0.070099, 0.15256, 0.37284, 0.96109, 2.5321", \
+                        "0.028068, 0.039434, 0.070130, 0.15260, 0.37288, 0.96116, 2.5319", \
+                        "0.028129, 0.039498, 0.070053, 0.15249, 0.37284, 0.96119, 2.5320", \
+                        "0.029027, 0.040228, 0.070704, 0.15282, 0.37305, 0.96106, 2.5319", \
+                        "0.030711, 0.041427, 0.071260, 0.15341, 0.37342, 0.96117, 2.5320", \
+                        "0.035984, 0.045402, 0.073079, 0.15369, 0.37412, 0.96186, 2.5322", \
+                        "0.049849, 0.058202, 0.081441, 0.15606, 0.37401, 0.96256, 2.5327");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016689, 0.021458, 0.033570, 0.065849, 0.15558, 0.40009, 1.0542", \
-                        "0.016698, 0.021457, 0.033571, 0.065840, 0.15558, 0.40009, 1.0542", \
-                        "0.016727, 0.021464, 0.033612, 0.065856, 0.15557, 0.40009, 1.0543", \
-                        "0.016851, 0.021622, 0.033690, 0.065887, 0.15559, 0.40007, 1.0543", \
-                        "0.019639, 0.024185, 0.035682, 0.066798, 0.15570, 0.40014, 1.0543", \
-                        "0.027647, 0.032464, 0.043655, 0.072947, 0.15868, 0.40069, 1.0543", \
-                        "0.042435, 0.048262, 0.061028, 0.088649, 0.16632, 0.40347, 1.0554");
+                    values ("0.018498, 0.023271, 0.035633, 0.068552, 0.15972, 0.40815, 1.0729", \
+                        "0.018480, 0.023307, 0.035650, 0.068541, 0.15972, 0.40811, 1.0728", \
+                        "0.018505, 0.023331, 0.035678, 0.068555, 0.15972, 0.40817, 1.0729", \
+                        "0.018590, 0.023373, 0.035707, 0.068537, 0.15972, 0.40817, 1.0729", \
+                        "0.021386, 0.025991, 0.037738, 0.069521, 0.15987, 0.40813, 1.0729", \
+                        "0.029283, 0.033921, 0.045145, 0.075243, 0.16278, 0.40876, 1.0729", \
+                        "0.043821, 0.049599, 0.061928, 0.089977, 0.16976, 0.41133, 1.0740");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0047477, 0.0059099, 0.0088756, 0.016567, 0.036938, 0.091292, 0.23643", \
-                        "0.0046217, 0.0057723, 0.0087411, 0.016456, 0.036839, 0.091199, 0.23634", \
-                        "0.0044011, 0.0055404, 0.0085079, 0.016266, 0.036680, 0.091041, 0.23619", \
-                        "0.0041593, 0.0052796, 0.0082373, 0.015985, 0.036449, 0.090839, 0.23599", \
-                        "0.0039324, 0.0050581, 0.0079955, 0.015746, 0.036203, 0.090646, 0.23583", \
-                        "0.0037999, 0.0049072, 0.0078333, 0.015561, 0.036035, 0.090508, 0.23571", \
-                        "0.0037534, 0.0048493, 0.0077568, 0.015466, 0.035942, 0.090415, 0.23565");
+                    values ("0.0045829, 0.0057236, 0.0086589, 0.016324, 0.036683, 0.091036, 0.23618", \
+                        "0.0044615, 0.0055941, 0.0085367, 0.016226, 0.036599, 0.090956, 0.23610", \
+                        "0.0042681, 0.0053931, 0.0083384, 0.016054, 0.036454, 0.090823, 0.23597", \
+                        "0.0040576, 0.0051740, 0.0081109, 0.015836, 0.036267, 0.090654, 0.23581", \
+                        "0.0038770, 0.0049851, 0.0079077, 0.015632, 0.036082, 0.090500, 0.23567", \
+                        "0.0037586, 0.0048584, 0.0077736, 0.015484, 0.035936, 0.090382, 0.23557", \
+                        "0.0037281, 0.0048202, 0.0077201, 0.015417, 0.035872, 0.090323, 0.23554");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0097561, 0.0087981, 0.0060783, -0.0014576, -0.021784, -0.076133, -0.22128", \
-                        "0.0095522, 0.0085869, 0.0058671, -0.0016702, -0.021992, -0.076341, -0.22149", \
-                        "0.0093654, 0.0083909, 0.0056691, -0.0018553, -0.022180, -0.076517, -0.22166", \
-                        "0.0091871, 0.0082018, 0.0054613, -0.0020242, -0.022315, -0.076640, -0.22178", \
-                        "0.0090104, 0.0080084, 0.0052865, -0.0021859, -0.022429, -0.076736, -0.22186", \
-                        "0.0088992, 0.0078890, 0.0051467, -0.0023215, -0.022526, -0.076790, -0.22190", \
-                        "0.0088885, 0.0078648, 0.0050976, -0.0023826, -0.022569, -0.076793, -0.22187");
+                    values ("0.0092612, 0.0082628, 0.0054841, -0.0021020, -0.022453, -0.076810, -0.22196", \
+                        "0.0091323, 0.0081321, 0.0053550, -0.0022263, -0.022575, -0.076933, -0.22208", \
+                        "0.0090019, 0.0079984, 0.0052257, -0.0023442, -0.022685, -0.077040, -0.22219", \
+                        "0.0088571, 0.0078505, 0.0050891, -0.0024520, -0.022768, -0.077112, -0.22226", \
+                        "0.0087243, 0.0077130, 0.0049568, -0.0025574, -0.022837, -0.077161, -0.22230", \
+                        "0.0086394, 0.0076196, 0.0048530, -0.0026484, -0.022893, -0.077189, -0.22231", \
+                        "0.0086482, 0.0076158, 0.0048339, -0.0026724, -0.022896, -0.077156, -0.22225");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047502, 0.055890, 0.077161, 0.13230, 0.27784, 0.66613, 1.7031", \
-                        "0.051543, 0.059852, 0.081219, 0.13643, 0.28206, 0.67037, 1.7073", \
-                        "0.060329, 0.068594, 0.089866, 0.14526, 0.29113, 0.67955, 1.7165", \
-                        "0.071304, 0.079683, 0.10115, 0.15671, 0.30278, 0.69134, 1.7283", \
-                        "0.079700, 0.088242, 0.10960, 0.16520, 0.31192, 0.70064, 1.7377", \
-                        "0.070565, 0.080009, 0.10184, 0.15718, 0.30374, 0.69314, 1.7304", \
-                        "-0.0028211, 0.0096614, 0.035034, 0.090855, 0.23678, 0.62592, 1.6638");
+                    values ("0.049649, 0.058429, 0.080704, 0.13883, 0.29257, 0.70315, 1.7995", \
+                        "0.053656, 0.062395, 0.084752, 0.14299, 0.29686, 0.70747, 1.8038", \
+                        "0.062056, 0.070705, 0.093147, 0.15147, 0.30553, 0.71621, 1.8126", \
+                        "0.072280, 0.081050, 0.10357, 0.16206, 0.31638, 0.72716, 1.8235", \
+                        "0.079667, 0.088491, 0.11091, 0.16959, 0.32424, 0.73521, 1.8316", \
+                        "0.068797, 0.078280, 0.10107, 0.15947, 0.31418, 0.72564, 1.8221", \
+                        "-0.0075465, 0.0045476, 0.030213, 0.089042, 0.24324, 0.65471, 1.7517");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072697, 0.078344, 0.090776, 0.11871, 0.18831, 0.37267, 0.86496", \
-                        "0.078859, 0.084492, 0.096924, 0.12485, 0.19443, 0.37878, 0.87116", \
-                        "0.094922, 0.10053, 0.11295, 0.14089, 0.21049, 0.39494, 0.88727", \
-                        "0.13377, 0.13936, 0.15179, 0.17982, 0.24952, 0.43399, 0.92636", \
-                        "0.22040, 0.22649, 0.23964, 0.26820, 0.33801, 0.52249, 1.0148", \
-                        "0.38701, 0.39478, 0.41058, 0.44206, 0.51351, 0.69825, 1.1904", \
-                        "0.70795, 0.71864, 0.73994, 0.77885, 0.85454, 1.0399, 1.5325");
+                    values ("0.071239, 0.076628, 0.088795, 0.11674, 0.18686, 0.37271, 0.86922", \
+                        "0.077769, 0.083158, 0.095322, 0.12329, 0.19340, 0.37929, 0.87577", \
+                        "0.094056, 0.099436, 0.11163, 0.13962, 0.20976, 0.39569, 0.89212", \
+                        "0.13306, 0.13842, 0.15065, 0.17874, 0.24894, 0.43492, 0.93140", \
+                        "0.21910, 0.22492, 0.23787, 0.26651, 0.33682, 0.52282, 1.0193", \
+                        "0.38412, 0.39139, 0.40667, 0.43796, 0.50991, 0.69618, 1.1925", \
+                        "0.70179, 0.71182, 0.73227, 0.77044, 0.84630, 1.0333, 1.5301");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023539, 0.034237, 0.063207, 0.14097, 0.34875, 0.90344, 2.3847", \
-                        "0.023574, 0.034215, 0.063184, 0.14098, 0.34873, 0.90335, 2.3846", \
-                        "0.023725, 0.034304, 0.063224, 0.14095, 0.34885, 0.90343, 2.3846", \
-                        "0.024757, 0.035325, 0.063877, 0.14119, 0.34892, 0.90356, 2.3847", \
-                        "0.026906, 0.036587, 0.064569, 0.14208, 0.34943, 0.90356, 2.3847", \
-                        "0.033062, 0.041430, 0.066825, 0.14238, 0.35020, 0.90421, 2.3846", \
-                        "0.047708, 0.055547, 0.076556, 0.14523, 0.35025, 0.90516, 2.3854");
+                    values ("0.028033, 0.039394, 0.070099, 0.15256, 0.37284, 0.96109, 2.5321", \
+                        "0.028068, 0.039434, 0.070130, 0.15260, 0.37288, 0.96116, 2.5319", \
+                        "0.028129, 0.039498, 0.070053, 0.15249, 0.37284, 0.96119, 2.5320", \
+                        "0.029027, 0.040228, 0.070704, 0.15282, 0.37305, 0.96106, 2.5319", \
+                        "0.030711, 0.041427, 0.071260, 0.15341, 0.37342, 0.96117, 2.5320", \
+                        "0.035984, 0.045402, 0.073079, 0.15369, 0.37412, 0.96186, 2.5322", \
+                        "0.049849, 0.058202, 0.081441, 0.15606, 0.37401, 0.96256, 2.5327");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016689, 0.021458, 0.033570, 0.065849, 0.15558, 0.40009, 1.0542", \
-                        "0.016698, 0.021457, 0.033571, 0.065840, 0.15558, 0.40009, 1.0542", \
-                        "0.016727, 0.021464, 0.033612, 0.065856, 0.15557, 0.40009, 1.0543", \
-                        "0.016851, 0.021622, 0.033690, 0.065887, 0.15559, 0.40007, 1.0543", \
-                        "0.019639, 0.024185, 0.035682, 0.066798, 0.15570, 0.40014, 1.0543", \
-                        "0.027647, 0.032464, 0.043655, 0.072947, 0.15868, 0.40069, 1.0543", \
-                        "0.042435, 0.048262, 0.061028, 0.088649, 0.16632, 0.40347, 1.0554");
+                    values ("0.018498, 0.023271, 0.035633, 0.068552, 0.15972, 0.40815, 1.0729", \
+                        "0.018480, 0.023307, 0.035650, 0.068541, 0.15972, 0.40811, 1.0728", \
+                        "0.018505, 0.023331, 0.035678, 0.068555, 0.15972, 0.40817, 1.0729", \
+                        "0.018590, 0.023373, 0.035707, 0.068537, 0.15972, 0.40817, 1.0729", \
+                        "0.021386, 0.025991, 0.037738, 0.069521, 0.15987, 0.40813, 1.0729", \
+                        "0.029283, 0.033921, 0.045145, 0.075243, 0.16278, 0.40876, 1.0729", \
+                        "0.043821, 0.049599, 0.061928, 0.089977, 0.16976, 0.41133, 1.0740");
                 }
             }
         }

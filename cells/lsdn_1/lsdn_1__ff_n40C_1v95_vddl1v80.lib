@@ -54,7 +54,7 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v80") {
         area : 40.038;
         cell_leakage_power : 0.011657;
         leakage_power () {
-            value : 0.0099395;
+            value : 0.0099396;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021158;
-            rise_capacitance : 0.0021160;
-            fall_capacitance : 0.0021156;
+            capacitance : 0.0020726;
+            rise_capacitance : 0.0020727;
+            fall_capacitance : 0.0020724;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14192;
+            max_capacitance : 0.13023;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043153, 0.049999, 0.067273, 0.11170, 0.22889, 0.54096, 1.3743", \
-                        "0.047118, 0.053896, 0.071132, 0.11561, 0.23284, 0.54498, 1.3783", \
-                        "0.055766, 0.062483, 0.079616, 0.12422, 0.24160, 0.55391, 1.3872", \
-                        "0.066786, 0.073628, 0.090867, 0.13558, 0.25316, 0.56553, 1.3989", \
-                        "0.075147, 0.082430, 0.099814, 0.14441, 0.26235, 0.57489, 1.4083", \
-                        "0.065571, 0.074502, 0.093395, 0.13790, 0.25556, 0.56851, 1.4021", \
-                        "-0.0028104, 0.0092754, 0.033422, 0.080760, 0.19771, 0.51044, 1.3444");
+                    values ("0.044627, 0.051782, 0.069950, 0.11677, 0.24071, 0.57097, 1.4529", \
+                        "0.048604, 0.055718, 0.073814, 0.12080, 0.24476, 0.57509, 1.4570", \
+                        "0.056980, 0.064034, 0.082088, 0.12922, 0.25332, 0.58376, 1.4656", \
+                        "0.067356, 0.074485, 0.092650, 0.13982, 0.26411, 0.59466, 1.4767", \
+                        "0.074878, 0.082304, 0.10053, 0.14765, 0.27225, 0.60286, 1.4850", \
+                        "0.064155, 0.072897, 0.092249, 0.13931, 0.26379, 0.59474, 1.4769", \
+                        "-0.0062529, 0.0054331, 0.029414, 0.078616, 0.20269, 0.53345, 1.4161");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057689, 0.062576, 0.073413, 0.097808, 0.15866, 0.31993, 0.75046", \
-                        "0.063049, 0.067925, 0.078747, 0.10315, 0.16403, 0.32531, 0.75572", \
-                        "0.076813, 0.081662, 0.092484, 0.11692, 0.17785, 0.33916, 0.76966", \
-                        "0.10925, 0.11418, 0.12510, 0.14968, 0.21071, 0.37207, 0.80251", \
-                        "0.16915, 0.17511, 0.18749, 0.21353, 0.27528, 0.43661, 0.86713", \
-                        "0.27327, 0.28109, 0.29671, 0.32623, 0.38951, 0.55166, 0.98209", \
-                        "0.46125, 0.47174, 0.49246, 0.52996, 0.59901, 0.76113, 1.1923");
+                    values ("0.056919, 0.061607, 0.072237, 0.096673, 0.15800, 0.32073, 0.75503", \
+                        "0.062548, 0.067219, 0.077855, 0.10231, 0.16366, 0.32639, 0.76068", \
+                        "0.076524, 0.081185, 0.091822, 0.11633, 0.17775, 0.34048, 0.77479", \
+                        "0.10898, 0.11374, 0.12451, 0.14915, 0.21066, 0.37342, 0.80768", \
+                        "0.16832, 0.17396, 0.18600, 0.21204, 0.27429, 0.43702, 0.87126", \
+                        "0.27160, 0.27883, 0.29383, 0.32294, 0.38659, 0.55021, 0.98440", \
+                        "0.45849, 0.46824, 0.48804, 0.52455, 0.59339, 0.75693, 1.1920");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019152, 0.027657, 0.050713, 0.11295, 0.27953, 0.72405, 1.9109", \
-                        "0.019219, 0.027664, 0.050719, 0.11299, 0.27952, 0.72399, 1.9111", \
-                        "0.019492, 0.027773, 0.050699, 0.11301, 0.27955, 0.72406, 1.9112", \
-                        "0.020907, 0.028908, 0.051479, 0.11329, 0.27963, 0.72404, 1.9111", \
-                        "0.024371, 0.031465, 0.052583, 0.11382, 0.28012, 0.72425, 1.9108", \
-                        "0.032582, 0.038865, 0.057051, 0.11481, 0.28052, 0.72485, 1.9108", \
-                        "0.046603, 0.054234, 0.070898, 0.12099, 0.28117, 0.72511, 1.9119");
+                    values ("0.022831, 0.031834, 0.056531, 0.12291, 0.30025, 0.77392, 2.0382", \
+                        "0.022817, 0.031917, 0.056476, 0.12294, 0.30046, 0.77382, 2.0385", \
+                        "0.023044, 0.032010, 0.056561, 0.12295, 0.30046, 0.77397, 2.0383", \
+                        "0.024212, 0.032881, 0.057143, 0.12314, 0.30053, 0.77389, 2.0385", \
+                        "0.027100, 0.034950, 0.058082, 0.12358, 0.30066, 0.77403, 2.0385", \
+                        "0.034362, 0.041450, 0.061737, 0.12435, 0.30089, 0.77437, 2.0383", \
+                        "0.048081, 0.055591, 0.073749, 0.12923, 0.30161, 0.77482, 2.0391");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014148, 0.018249, 0.028752, 0.056896, 0.13514, 0.34804, 0.91746", \
-                        "0.014145, 0.018271, 0.028786, 0.056895, 0.13512, 0.34805, 0.91756", \
-                        "0.014206, 0.018316, 0.028820, 0.056923, 0.13512, 0.34807, 0.91736", \
-                        "0.015039, 0.018998, 0.029256, 0.057085, 0.13514, 0.34808, 0.91751", \
-                        "0.019908, 0.023822, 0.033534, 0.060071, 0.13619, 0.34809, 0.91740", \
-                        "0.028464, 0.032985, 0.042914, 0.067153, 0.13942, 0.34948, 0.91749", \
-                        "0.041540, 0.047359, 0.059605, 0.084080, 0.14870, 0.35144, 0.91932");
+                    values ("0.015711, 0.019883, 0.030673, 0.059466, 0.13917, 0.35608, 0.93629", \
+                        "0.015701, 0.019893, 0.030685, 0.059475, 0.13914, 0.35608, 0.93624", \
+                        "0.015754, 0.019903, 0.030689, 0.059458, 0.13916, 0.35608, 0.93626", \
+                        "0.016595, 0.020584, 0.031082, 0.059599, 0.13919, 0.35607, 0.93618", \
+                        "0.021285, 0.025135, 0.035096, 0.062520, 0.14026, 0.35612, 0.93610", \
+                        "0.029825, 0.034150, 0.043904, 0.068926, 0.14326, 0.35750, 0.93620", \
+                        "0.042749, 0.048226, 0.059889, 0.084712, 0.15154, 0.35916, 0.93811");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0061753, 0.0076546, 0.011446, 0.021227, 0.047041, 0.11585, 0.29955", \
-                        "0.0059707, 0.0074343, 0.011217, 0.021020, 0.046853, 0.11566, 0.29937", \
-                        "0.0056415, 0.0070867, 0.010856, 0.020684, 0.046570, 0.11540, 0.29911", \
-                        "0.0053454, 0.0067643, 0.010510, 0.020351, 0.046281, 0.11514, 0.29887", \
-                        "0.0052010, 0.0065972, 0.010308, 0.020130, 0.046082, 0.11498, 0.29875", \
-                        "0.0053207, 0.0067031, 0.010387, 0.020163, 0.046106, 0.11507, 0.29886", \
-                        "0.0061810, 0.0075454, 0.011191, 0.020926, 0.046840, 0.11582, 0.29966");
+                    values ("0.0060197, 0.0074762, 0.011226, 0.020966, 0.046746, 0.11556, 0.29926", \
+                        "0.0058372, 0.0072799, 0.011025, 0.020786, 0.046586, 0.11540, 0.29910", \
+                        "0.0055515, 0.0069791, 0.010720, 0.020510, 0.046347, 0.11518, 0.29889", \
+                        "0.0052994, 0.0067106, 0.010433, 0.020233, 0.046104, 0.11497, 0.29869", \
+                        "0.0051764, 0.0065722, 0.010273, 0.020062, 0.045959, 0.11486, 0.29860", \
+                        "0.0053249, 0.0067055, 0.010378, 0.020138, 0.046051, 0.11497, 0.29875", \
+                        "0.0061962, 0.0075520, 0.011181, 0.020889, 0.046768, 0.11571, 0.29951");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012035, 0.010821, 0.0074071, -0.0021013, -0.027801, -0.096573, -0.28027", \
-                        "0.011793, 0.010571, 0.0071482, -0.0023488, -0.028043, -0.096823, -0.28055", \
-                        "0.011553, 0.010319, 0.0068852, -0.0025806, -0.028266, -0.097016, -0.28073", \
-                        "0.011336, 0.010083, 0.0066499, -0.0027940, -0.028405, -0.097138, -0.28081", \
-                        "0.011268, 0.0099953, 0.0065425, -0.0028866, -0.028457, -0.097144, -0.28079", \
-                        "0.011519, 0.010215, 0.0067233, -0.0027166, -0.028251, -0.096883, -0.28050", \
-                        "0.012543, 0.011215, 0.0076778, -0.0018052, -0.027335, -0.095926, -0.27949");
+                    values ("0.011429, 0.010165, 0.0066616, -0.0029191, -0.028661, -0.097451, -0.28115", \
+                        "0.011269, 0.010004, 0.0065023, -0.0030705, -0.028808, -0.097596, -0.28130", \
+                        "0.011093, 0.0098222, 0.0063292, -0.0032215, -0.028939, -0.097718, -0.28141", \
+                        "0.010935, 0.0096560, 0.0061731, -0.0033374, -0.029015, -0.097771, -0.28146", \
+                        "0.010906, 0.0096148, 0.0061260, -0.0033600, -0.028995, -0.097725, -0.28140", \
+                        "0.011183, 0.0098736, 0.0063597, -0.0031318, -0.028734, -0.097426, -0.28108", \
+                        "0.012240, 0.010906, 0.0073566, -0.0021632, -0.027758, -0.096428, -0.28006");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ff_n40C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043153, 0.049999, 0.067273, 0.11170, 0.22889, 0.54096, 1.3743", \
-                        "0.047118, 0.053896, 0.071132, 0.11561, 0.23284, 0.54498, 1.3783", \
-                        "0.055766, 0.062483, 0.079616, 0.12422, 0.24160, 0.55391, 1.3872", \
-                        "0.066786, 0.073628, 0.090867, 0.13558, 0.25316, 0.56553, 1.3989", \
-                        "0.075147, 0.082430, 0.099814, 0.14441, 0.26235, 0.57489, 1.4083", \
-                        "0.065571, 0.074502, 0.093395, 0.13790, 0.25556, 0.56851, 1.4021", \
-                        "-0.0028104, 0.0092754, 0.033422, 0.080760, 0.19771, 0.51044, 1.3444");
+                    values ("0.044627, 0.051782, 0.069950, 0.11677, 0.24071, 0.57097, 1.4529", \
+                        "0.048604, 0.055718, 0.073814, 0.12080, 0.24476, 0.57509, 1.4570", \
+                        "0.056980, 0.064034, 0.082088, 0.12922, 0.25332, 0.58376, 1.4656", \
+                        "0.067356, 0.074485, 0.092650, 0.13982, 0.26411, 0.59466, 1.4767", \
+                        "0.074878, 0.082304, 0.10053, 0.14765, 0.27225, 0.60286, 1.4850", \
+                        "0.064155, 0.072897, 0.092249, 0.13931, 0.26379, 0.59474, 1.4769", \
+                        "-0.0062529, 0.0054331, 0.029414, 0.078616, 0.20269, 0.53345, 1.4161");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057689, 0.062576, 0.073413, 0.097808, 0.15866, 0.31993, 0.75046", \
-                        "0.063049, 0.067925, 0.078747, 0.10315, 0.16403, 0.32531, 0.75572", \
-                        "0.076813, 0.081662, 0.092484, 0.11692, 0.17785, 0.33916, 0.76966", \
-                        "0.10925, 0.11418, 0.12510, 0.14968, 0.21071, 0.37207, 0.80251", \
-                        "0.16915, 0.17511, 0.18749, 0.21353, 0.27528, 0.43661, 0.86713", \
-                        "0.27327, 0.28109, 0.29671, 0.32623, 0.38951, 0.55166, 0.98209", \
-                        "0.46125, 0.47174, 0.49246, 0.52996, 0.59901, 0.76113, 1.1923");
+                    values ("0.056919, 0.061607, 0.072237, 0.096673, 0.15800, 0.32073, 0.75503", \
+                        "0.062548, 0.067219, 0.077855, 0.10231, 0.16366, 0.32639, 0.76068", \
+                        "0.076524, 0.081185, 0.091822, 0.11633, 0.17775, 0.34048, 0.77479", \
+                        "0.10898, 0.11374, 0.12451, 0.14915, 0.21066, 0.37342, 0.80768", \
+                        "0.16832, 0.17396, 0.18600, 0.21204, 0.27429, 0.43702, 0.87126", \
+                        "0.27160, 0.27883, 0.29383, 0.32294, 0.38659, 0.55021, 0.98440", \
+                        "0.45849, 0.46824, 0.48804, 0.52455, 0.59339, 0.75693, 1.1920");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019152, 0.027657, 0.050713, 0.11295, 0.27953, 0.72405, 1.9109", \
-                        "0.019219, 0.027664, 0.050719, 0.11299, 0.27952, 0.72399, 1.9111", \
-                        "0.019492, 0.027773, 0.050699, 0.11301, 0.27955, 0.72406, 1.9112", \
-                        "0.020907, 0.028908, 0.051479, 0.11329, 0.27963, 0.72404, 1.9111", \
-                        "0.024371, 0.031465, 0.052583, 0.11382, 0.28012, 0.72425, 1.9108", \
-                        "0.032582, 0.038865, 0.057051, 0.11481, 0.28052, 0.72485, 1.9108", \
-                        "0.046603, 0.054234, 0.070898, 0.12099, 0.28117, 0.72511, 1.9119");
+                    values ("0.022831, 0.031834, 0.056531, 0.12291, 0.30025, 0.77392, 2.0382", \
+                        "0.022817, 0.031917, 0.056476, 0.12294, 0.30046, 0.77382, 2.0385", \
+                        "0.023044, 0.032010, 0.056561, 0.12295, 0.30046, 0.77397, 2.0383", \
+                        "0.024212, 0.032881, 0.057143, 0.12314, 0.30053, 0.77389, 2.0385", \
+                        "0.027100, 0.034950, 0.058082, 0.12358, 0.30066, 0.77403, 2.0385", \
+                        "0.034362, 0.041450, 0.061737, 0.12435, 0.30089, 0.77437, 2.0383", \
+                        "0.048081, 0.055591, 0.073749, 0.12923, 0.30161, 0.77482, 2.0391");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.014148, 0.018249, 0.028752, 0.056896, 0.13514, 0.34804, 0.91746", \
-                        "0.014145, 0.018271, 0.028786, 0.056895, 0.13512, 0.34805, 0.91756", \
-                        "0.014206, 0.018316, 0.028820, 0.056923, 0.13512, 0.34807, 0.91736", \
-                        "0.015039, 0.018998, 0.029256, 0.057085, 0.13514, 0.34808, 0.91751", \
-                        "0.019908, 0.023822, 0.033534, 0.060071, 0.13619, 0.34809, 0.91740", \
-                        "0.028464, 0.032985, 0.042914, 0.067153, 0.13942, 0.34948, 0.91749", \
-                        "0.041540, 0.047359, 0.059605, 0.084080, 0.14870, 0.35144, 0.91932");
+                    values ("0.015711, 0.019883, 0.030673, 0.059466, 0.13917, 0.35608, 0.93629", \
+                        "0.015701, 0.019893, 0.030685, 0.059475, 0.13914, 0.35608, 0.93624", \
+                        "0.015754, 0.019903, 0.030689, 0.059458, 0.13916, 0.35608, 0.93626", \
+                        "0.016595, 0.020584, 0.031082, 0.059599, 0.13919, 0.35607, 0.93618", \
+                        "0.021285, 0.025135, 0.035096, 0.062520, 0.14026, 0.35612, 0.93610", \
+                        "0.029825, 0.034150, 0.043904, 0.068926, 0.14326, 0.35750, 0.93620", \
+                        "0.042749, 0.048226, 0.059889, 0.084712, 0.15154, 0.35916, 0.93811");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0017461;
-            rise_capacitance : 0.0017459;
-            fall_capacitance : 0.0017462;
+            capacitance : 0.0017430;
+            rise_capacitance : 0.0017430;
+            fall_capacitance : 0.0017430;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.0039160;
+            max_capacitance : 0.0035489;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.57756, 0.74856, 1.2013, 2.4089, 5.6358, 14.255, 37.273", \
-                        "0.58442, 0.75619, 1.2094, 2.4165, 5.6427, 14.262, 37.280", \
-                        "0.59658, 0.77000, 1.2252, 2.4329, 5.6583, 14.277, 37.294", \
-                        "0.62475, 0.79944, 1.2576, 2.4680, 5.6935, 14.311, 37.328", \
-                        "0.68343, 0.85851, 1.3185, 2.5327, 5.7605, 14.377, 37.394", \
-                        "0.78177, 0.95641, 1.4168, 2.6336, 5.8655, 14.484, 37.500", \
-                        "0.93611, 1.1124, 1.5738, 2.7908, 6.0253, 14.647, 37.663");
+                    values ("0.61006, 0.78129, 1.2367, 2.4546, 5.7114, 14.412, 37.649", \
+                        "0.61470, 0.78697, 1.2434, 2.4615, 5.7180, 14.419, 37.655", \
+                        "0.62481, 0.79871, 1.2573, 2.4766, 5.7330, 14.433, 37.670", \
+                        "0.65232, 0.82710, 1.2880, 2.5096, 5.7664, 14.466, 37.703", \
+                        "0.70868, 0.88383, 1.3463, 2.5707, 5.8292, 14.529, 37.765", \
+                        "0.80318, 0.97807, 1.4409, 2.6670, 5.9287, 14.629, 37.864", \
+                        "0.95140, 1.1275, 1.5910, 2.8176, 6.0812, 14.784, 38.020");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.6114, 1.6671, 1.7858, 2.0407, 2.6581, 4.2886, 8.6430", \
-                        "1.6012, 1.6571, 1.7758, 2.0308, 2.6483, 4.2790, 8.6334", \
-                        "1.5968, 1.6527, 1.7714, 2.0263, 2.6437, 4.2747, 8.6291", \
-                        "1.6237, 1.6791, 1.7976, 2.0524, 2.6701, 4.3007, 8.6551", \
-                        "1.7269, 1.7824, 1.9005, 2.1550, 2.7723, 4.4021, 8.7569", \
-                        "1.9931, 2.0485, 2.1666, 2.4212, 3.0385, 4.6687, 9.0219", \
-                        "2.6258, 2.6811, 2.7992, 3.0540, 3.6718, 5.3017, 9.6549");
+                    values ("1.4610, 1.5125, 1.6255, 1.8756, 2.4920, 4.1250, 8.4857", \
+                        "1.4569, 1.5085, 1.6214, 1.8715, 2.4882, 4.1212, 8.4820", \
+                        "1.4614, 1.5127, 1.6254, 1.8755, 2.4922, 4.1254, 8.4861", \
+                        "1.4959, 1.5471, 1.6597, 1.9095, 2.5265, 4.1596, 8.5202", \
+                        "1.6042, 1.6552, 1.7677, 2.0174, 2.6340, 4.2666, 8.6274", \
+                        "1.8738, 1.9249, 2.0374, 2.2874, 2.9037, 4.5360, 8.8963", \
+                        "2.5089, 2.5599, 2.6725, 2.9228, 3.5394, 5.1718, 9.5317");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.53705, 0.77129, 1.3969, 3.0677, 7.5288, 19.442, 51.253", \
-                        "0.53704, 0.77130, 1.3969, 3.0677, 7.5289, 19.442, 51.255", \
-                        "0.53701, 0.77130, 1.3969, 3.0676, 7.5289, 19.442, 51.254", \
-                        "0.53704, 0.77131, 1.3969, 3.0675, 7.5289, 19.442, 51.254", \
-                        "0.53702, 0.77128, 1.3969, 3.0676, 7.5288, 19.442, 51.254", \
-                        "0.53803, 0.77132, 1.3969, 3.0675, 7.5289, 19.442, 51.255", \
-                        "0.54730, 0.78005, 1.4019, 3.0676, 7.5290, 19.442, 51.254");
+                    values ("0.60356, 0.83975, 1.4707, 3.1557, 7.6552, 19.671, 51.756", \
+                        "0.60355, 0.83975, 1.4707, 3.1556, 7.6552, 19.671, 51.756", \
+                        "0.60356, 0.83977, 1.4707, 3.1557, 7.6553, 19.671, 51.756", \
+                        "0.60356, 0.83974, 1.4707, 3.1557, 7.6553, 19.671, 51.757", \
+                        "0.60357, 0.83975, 1.4707, 3.1557, 7.6553, 19.671, 51.756", \
+                        "0.60456, 0.83974, 1.4707, 3.1557, 7.6553, 19.671, 51.757", \
+                        "0.61196, 0.84662, 1.4746, 3.1556, 7.6552, 19.671, 51.757");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23692, 0.27675, 0.37955, 0.66291, 1.4760, 3.7215, 9.7409", \
-                        "0.23693, 0.27681, 0.37966, 0.66298, 1.4760, 3.7215, 9.7409", \
-                        "0.23692, 0.27683, 0.37973, 0.66305, 1.4761, 3.7215, 9.7409", \
-                        "0.23693, 0.27687, 0.37981, 0.66312, 1.4761, 3.7215, 9.7402", \
-                        "0.23702, 0.27696, 0.37985, 0.66311, 1.4761, 3.7216, 9.7408", \
-                        "0.23706, 0.27713, 0.37999, 0.66304, 1.4761, 3.7216, 9.7403", \
-                        "0.23743, 0.27761, 0.38031, 0.66317, 1.4761, 3.7216, 9.7403");
+                    values ("0.23497, 0.27445, 0.37757, 0.66327, 1.4812, 3.7324, 9.7620", \
+                        "0.23503, 0.27445, 0.37763, 0.66327, 1.4812, 3.7324, 9.7619", \
+                        "0.23504, 0.27451, 0.37773, 0.66333, 1.4812, 3.7324, 9.7619", \
+                        "0.23501, 0.27462, 0.37776, 0.66337, 1.4812, 3.7324, 9.7620", \
+                        "0.23511, 0.27467, 0.37780, 0.66330, 1.4812, 3.7324, 9.7619", \
+                        "0.23512, 0.27481, 0.37791, 0.66333, 1.4812, 3.7324, 9.7619", \
+                        "0.23566, 0.27531, 0.37825, 0.66343, 1.4811, 3.7324, 9.7620");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0016944, 0.0021120, 0.0032089, 0.0061924, 0.014123, 0.027824, 0.092065", \
-                        "0.0016945, 0.0021147, 0.0032135, 0.0061959, 0.014133, 0.027937, 0.092065", \
-                        "0.0016875, 0.0021094, 0.0032175, 0.0061832, 0.014136, 0.028175, 0.092064", \
-                        "0.0016692, 0.0020980, 0.0032133, 0.0062026, 0.014141, 0.028711, 0.092062", \
-                        "0.0016436, 0.0020729, 0.0031955, 0.0061962, 0.014143, 0.029887, 0.092057", \
-                        "0.0016111, 0.0020391, 0.0031685, 0.0061702, 0.014133, 0.032143, 0.092003", \
-                        "0.0015703, 0.0019980, 0.0031303, 0.0046215, 0.014102, 0.034622, 0.092027");
+                    values ("0.0015890, 0.0020040, 0.0030885, 0.0060803, 0.014015, 0.027218, 0.091951", \
+                        "0.0015836, 0.0020019, 0.0030896, 0.0060812, 0.014016, 0.027323, 0.091950", \
+                        "0.0015702, 0.0019931, 0.0030882, 0.0060821, 0.014018, 0.027564, 0.091949", \
+                        "0.0015534, 0.0019791, 0.0030831, 0.0060812, 0.014020, 0.028110, 0.091947", \
+                        "0.0015315, 0.0019586, 0.0030721, 0.0060743, 0.014021, 0.029321, 0.091934", \
+                        "0.0015051, 0.0019318, 0.0030544, 0.0060546, 0.014013, 0.031682, 0.091937", \
+                        "0.0014711, 0.0018971, 0.0030251, 0.0043518, 0.013987, 0.034402, 0.091915");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0041233, 0.0037264, 0.0026428, -0.00031302, -0.0082838, -0.029628, -0.086127", \
-                        "0.0040633, 0.0036665, 0.0025826, -0.00037490, -0.0083433, -0.029685, -0.086282", \
-                        "0.0039833, 0.0035862, 0.0025010, -0.00045635, -0.0084262, -0.029764, -0.086300", \
-                        "0.0039086, 0.0035106, 0.0024234, -0.00053288, -0.0085022, -0.029838, -0.086486", \
-                        "0.0038542, 0.0034553, 0.0023709, -0.00058977, -0.0085568, -0.029898, -0.086464", \
-                        "0.0038195, 0.0034208, 0.0023329, -0.00062569, -0.0085884, -0.029920, -0.086718", \
-                        "0.0037916, 0.0033904, 0.0023009, -0.00065491, -0.0086093, -0.029940, -0.086741");
+                    values ("0.0038899, 0.0034879, 0.0023923, -0.00057668, -0.0085404, -0.029865, -0.086654", \
+                        "0.0038499, 0.0034472, 0.0023513, -0.00061774, -0.0085803, -0.029903, -0.086692", \
+                        "0.0037972, 0.0033941, 0.0022970, -0.00067223, -0.0086333, -0.029954, -0.086744", \
+                        "0.0037471, 0.0033429, 0.0022444, -0.00072405, -0.0086837, -0.030003, -0.086793", \
+                        "0.0037095, 0.0033053, 0.0022081, -0.00076026, -0.0087210, -0.030039, -0.086829", \
+                        "0.0036841, 0.0032796, 0.0021822, -0.00078407, -0.0087427, -0.030061, -0.086855", \
+                        "0.0036630, 0.0032568, 0.0021593, -0.00080402, -0.0087576, -0.030072, -0.086869");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.57756, 0.74856, 1.2013, 2.4089, 5.6358, 14.255, 37.273", \
-                        "0.58442, 0.75619, 1.2094, 2.4165, 5.6427, 14.262, 37.280", \
-                        "0.59658, 0.77000, 1.2252, 2.4329, 5.6583, 14.277, 37.294", \
-                        "0.62475, 0.79944, 1.2576, 2.4680, 5.6935, 14.311, 37.328", \
-                        "0.68343, 0.85851, 1.3185, 2.5327, 5.7605, 14.377, 37.394", \
-                        "0.78177, 0.95641, 1.4168, 2.6336, 5.8655, 14.484, 37.500", \
-                        "0.93611, 1.1124, 1.5738, 2.7908, 6.0253, 14.647, 37.663");
+                    values ("0.61006, 0.78129, 1.2367, 2.4546, 5.7114, 14.412, 37.649", \
+                        "0.61470, 0.78697, 1.2434, 2.4615, 5.7180, 14.419, 37.655", \
+                        "0.62481, 0.79871, 1.2573, 2.4766, 5.7330, 14.433, 37.670", \
+                        "0.65232, 0.82710, 1.2880, 2.5096, 5.7664, 14.466, 37.703", \
+                        "0.70868, 0.88383, 1.3463, 2.5707, 5.8292, 14.529, 37.765", \
+                        "0.80318, 0.97807, 1.4409, 2.6670, 5.9287, 14.629, 37.864", \
+                        "0.95140, 1.1275, 1.5910, 2.8176, 6.0812, 14.784, 38.020");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.6114, 1.6671, 1.7858, 2.0407, 2.6581, 4.2886, 8.6430", \
-                        "1.6012, 1.6571, 1.7758, 2.0308, 2.6483, 4.2790, 8.6334", \
-                        "1.5968, 1.6527, 1.7714, 2.0263, 2.6437, 4.2747, 8.6291", \
-                        "1.6237, 1.6791, 1.7976, 2.0524, 2.6701, 4.3007, 8.6551", \
-                        "1.7269, 1.7824, 1.9005, 2.1550, 2.7723, 4.4021, 8.7569", \
-                        "1.9931, 2.0485, 2.1666, 2.4212, 3.0385, 4.6687, 9.0219", \
-                        "2.6258, 2.6811, 2.7992, 3.0540, 3.6718, 5.3017, 9.6549");
+                    values ("1.4610, 1.5125, 1.6255, 1.8756, 2.4920, 4.1250, 8.4857", \
+                        "1.4569, 1.5085, 1.6214, 1.8715, 2.4882, 4.1212, 8.4820", \
+                        "1.4614, 1.5127, 1.6254, 1.8755, 2.4922, 4.1254, 8.4861", \
+                        "1.4959, 1.5471, 1.6597, 1.9095, 2.5265, 4.1596, 8.5202", \
+                        "1.6042, 1.6552, 1.7677, 2.0174, 2.6340, 4.2666, 8.6274", \
+                        "1.8738, 1.9249, 2.0374, 2.2874, 2.9037, 4.5360, 8.8963", \
+                        "2.5089, 2.5599, 2.6725, 2.9228, 3.5394, 5.1718, 9.5317");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.53705, 0.77129, 1.3969, 3.0677, 7.5288, 19.442, 51.253", \
-                        "0.53704, 0.77130, 1.3969, 3.0677, 7.5289, 19.442, 51.255", \
-                        "0.53701, 0.77130, 1.3969, 3.0676, 7.5289, 19.442, 51.254", \
-                        "0.53704, 0.77131, 1.3969, 3.0675, 7.5289, 19.442, 51.254", \
-                        "0.53702, 0.77128, 1.3969, 3.0676, 7.5288, 19.442, 51.254", \
-                        "0.53803, 0.77132, 1.3969, 3.0675, 7.5289, 19.442, 51.255", \
-                        "0.54730, 0.78005, 1.4019, 3.0676, 7.5290, 19.442, 51.254");
+                    values ("0.60356, 0.83975, 1.4707, 3.1557, 7.6552, 19.671, 51.756", \
+                        "0.60355, 0.83975, 1.4707, 3.1556, 7.6552, 19.671, 51.756", \
+                        "0.60356, 0.83977, 1.4707, 3.1557, 7.6553, 19.671, 51.756", \
+                        "0.60356, 0.83974, 1.4707, 3.1557, 7.6553, 19.671, 51.757", \
+                        "0.60357, 0.83975, 1.4707, 3.1557, 7.6553, 19.671, 51.756", \
+                        "0.60456, 0.83974, 1.4707, 3.1557, 7.6553, 19.671, 51.757", \
+                        "0.61196, 0.84662, 1.4746, 3.1556, 7.6552, 19.671, 51.757");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23692, 0.27675, 0.37955, 0.66291, 1.4760, 3.7215, 9.7409", \
-                        "0.23693, 0.27681, 0.37966, 0.66298, 1.4760, 3.7215, 9.7409", \
-                        "0.23692, 0.27683, 0.37973, 0.66305, 1.4761, 3.7215, 9.7409", \
-                        "0.23693, 0.27687, 0.37981, 0.66312, 1.4761, 3.7215, 9.7402", \
-                        "0.23702, 0.27696, 0.37985, 0.66311, 1.4761, 3.7216, 9.7408", \
-                        "0.23706, 0.27713, 0.37999, 0.66304, 1.4761, 3.7216, 9.7403", \
-                        "0.23743, 0.27761, 0.38031, 0.66317, 1.4761, 3.7216, 9.7403");
+                    values ("0.23497, 0.27445, 0.37757, 0.66327, 1.4812, 3.7324, 9.7620", \
+                        "0.23503, 0.27445, 0.37763, 0.66327, 1.4812, 3.7324, 9.7619", \
+                        "0.23504, 0.27451, 0.37773, 0.66333, 1.4812, 3.7324, 9.7619", \
+                        "0.23501, 0.27462, 0.37776, 0.66337, 1.4812, 3.7324, 9.7620", \
+                        "0.23511, 0.27467, 0.37780, 0.66330, 1.4812, 3.7324, 9.7619", \
+                        "0.23512, 0.27481, 0.37791, 0.66333, 1.4812, 3.7324, 9.7619", \
+                        "0.23566, 0.27531, 0.37825, 0.66343, 1.4811, 3.7324, 9.7620");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v20") {
         area : 40.038;
         cell_leakage_power : 0.0029475;
         leakage_power () {
-            value : 0.0028868;
+            value : 0.0028869;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018283;
-            rise_capacitance : 0.0018285;
-            fall_capacitance : 0.0018281;
+            capacitance : 0.0018083;
+            rise_capacitance : 0.0018083;
+            fall_capacitance : 0.0018084;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.025466;
+            max_capacitance : 0.024048;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16828, 0.20394, 0.29695, 0.54262, 1.1978, 2.9477, 7.6209", \
-                        "0.17425, 0.21006, 0.30333, 0.54904, 1.2041, 2.9539, 7.6270", \
-                        "0.18746, 0.22343, 0.31713, 0.56340, 1.2185, 2.9682, 7.6411", \
-                        "0.21851, 0.25447, 0.34859, 0.59576, 1.2515, 3.0011, 7.6739", \
-                        "0.28050, 0.31643, 0.41055, 0.65833, 1.3150, 3.0649, 7.7377", \
-                        "0.37998, 0.41645, 0.51180, 0.76008, 1.4173, 3.1679, 7.8409", \
-                        "0.53891, 0.57533, 0.67015, 0.91965, 1.5790, 3.3300, 8.0033");
+                    values ("0.17462, 0.21096, 0.30606, 0.55824, 1.2315, 3.0301, 7.8333", \
+                        "0.18032, 0.21677, 0.31221, 0.56458, 1.2378, 3.0363, 7.8395", \
+                        "0.19323, 0.22986, 0.32579, 0.57873, 1.2521, 3.0506, 7.8537", \
+                        "0.22404, 0.26070, 0.35695, 0.61064, 1.2846, 3.0831, 7.8861", \
+                        "0.28390, 0.32037, 0.41660, 0.67080, 1.3454, 3.1442, 7.9473", \
+                        "0.38010, 0.41701, 0.51415, 0.76871, 1.4438, 3.2431, 8.0463", \
+                        "0.53304, 0.56999, 0.66656, 0.92205, 1.5988, 3.3984, 8.2017");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34285, 0.36184, 0.40477, 0.50408, 0.75615, 1.4262, 3.2152", \
-                        "0.34854, 0.36753, 0.41050, 0.50981, 0.76192, 1.4319, 3.2210", \
-                        "0.36497, 0.38398, 0.42699, 0.52635, 0.77833, 1.4485, 3.2374", \
-                        "0.40945, 0.42838, 0.47131, 0.57078, 0.82281, 1.4928, 3.2818", \
-                        "0.51916, 0.53805, 0.58096, 0.68045, 0.93250, 1.6025, 3.3915", \
-                        "0.77746, 0.79624, 0.83913, 0.93880, 1.1911, 1.8612, 3.6499", \
-                        "1.3774, 1.3962, 1.4392, 1.5391, 1.7919, 2.4622, 4.2511");
+                    values ("0.32279, 0.34074, 0.38235, 0.48085, 0.73318, 1.4050, 3.1987", \
+                        "0.32945, 0.34734, 0.38905, 0.48758, 0.73989, 1.4116, 3.2054", \
+                        "0.34733, 0.36531, 0.40691, 0.50549, 0.75788, 1.4296, 3.2233", \
+                        "0.39302, 0.41095, 0.45258, 0.55120, 0.80352, 1.4753, 3.2690", \
+                        "0.50347, 0.52134, 0.56301, 0.66169, 0.91412, 1.5858, 3.3795", \
+                        "0.76198, 0.77984, 0.82157, 0.92049, 1.1730, 1.8448, 3.6383", \
+                        "1.3617, 1.3796, 1.4215, 1.5206, 1.7736, 2.4454, 4.2390");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10815, 0.15440, 0.27841, 0.60974, 1.4947, 3.8580, 10.169", \
-                        "0.10795, 0.15441, 0.27840, 0.60971, 1.4947, 3.8580, 10.169", \
-                        "0.10808, 0.15445, 0.27835, 0.60975, 1.4947, 3.8580, 10.169", \
-                        "0.10790, 0.15442, 0.27840, 0.60971, 1.4947, 3.8580, 10.169", \
-                        "0.10904, 0.15484, 0.27846, 0.60976, 1.4947, 3.8580, 10.169", \
-                        "0.11184, 0.15857, 0.28169, 0.61101, 1.4948, 3.8580, 10.169", \
-                        "0.11561, 0.16093, 0.28409, 0.61569, 1.4976, 3.8580, 10.169");
+                    values ("0.12333, 0.17077, 0.29796, 0.63793, 1.5461, 3.9713, 10.447", \
+                        "0.12320, 0.17076, 0.29798, 0.63799, 1.5461, 3.9713, 10.447", \
+                        "0.12329, 0.17080, 0.29787, 0.63795, 1.5461, 3.9713, 10.447", \
+                        "0.12318, 0.17082, 0.29795, 0.63796, 1.5461, 3.9713, 10.447", \
+                        "0.12412, 0.17116, 0.29802, 0.63799, 1.5461, 3.9713, 10.447", \
+                        "0.12689, 0.17401, 0.30071, 0.63906, 1.5461, 3.9713, 10.447", \
+                        "0.12973, 0.17610, 0.30249, 0.64258, 1.5483, 3.9713, 10.447");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065234, 0.082240, 0.12610, 0.24493, 0.57552, 1.4719, 3.8684", \
-                        "0.065410, 0.082215, 0.12610, 0.24493, 0.57543, 1.4719, 3.8684", \
-                        "0.065276, 0.082118, 0.12601, 0.24492, 0.57542, 1.4720, 3.8685", \
-                        "0.065420, 0.082257, 0.12609, 0.24490, 0.57550, 1.4720, 3.8684", \
-                        "0.065364, 0.082303, 0.12608, 0.24486, 0.57541, 1.4720, 3.8684", \
-                        "0.065697, 0.082408, 0.12626, 0.24495, 0.57551, 1.4720, 3.8686", \
-                        "0.066129, 0.083065, 0.12665, 0.24510, 0.57553, 1.4720, 3.8686");
+                    values ("0.070000, 0.086589, 0.13043, 0.25001, 0.58224, 1.4825, 3.8887", \
+                        "0.070004, 0.086651, 0.13045, 0.24999, 0.58224, 1.4825, 3.8887", \
+                        "0.069978, 0.086533, 0.13048, 0.24998, 0.58231, 1.4825, 3.8887", \
+                        "0.069899, 0.086565, 0.13045, 0.24995, 0.58232, 1.4825, 3.8887", \
+                        "0.070062, 0.086589, 0.13045, 0.24997, 0.58231, 1.4825, 3.8887", \
+                        "0.070289, 0.086965, 0.13060, 0.25004, 0.58230, 1.4825, 3.8888", \
+                        "0.070787, 0.087363, 0.13093, 0.25011, 0.58230, 1.4826, 3.8888");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0027883, 0.0034059, 0.0050253, 0.0093144, 0.020745, 0.047862, 0.089884", \
-                        "0.0027778, 0.0034020, 0.0050251, 0.0093145, 0.020752, 0.047880, 0.089937", \
-                        "0.0027457, 0.0033756, 0.0050008, 0.0093043, 0.020743, 0.047899, 0.090059", \
-                        "0.0026824, 0.0033081, 0.0049507, 0.0092685, 0.020711, 0.047958, 0.090319", \
-                        "0.0025964, 0.0032201, 0.0048607, 0.0091989, 0.020656, 0.048135, 0.091063", \
-                        "0.0025015, 0.0031198, 0.0047575, 0.0090921, 0.020574, 0.048647, 0.093281", \
-                        "0.0024103, 0.0030281, 0.0046614, 0.0089893, 0.020483, 0.049657, 0.098978");
+                    values ("0.0026642, 0.0032797, 0.0048924, 0.0091751, 0.020598, 0.046909, 0.085340", \
+                        "0.0026495, 0.0032679, 0.0048868, 0.0091724, 0.020594, 0.046923, 0.085389", \
+                        "0.0026130, 0.0032334, 0.0048619, 0.0091590, 0.020584, 0.046954, 0.085505", \
+                        "0.0025591, 0.0031793, 0.0048139, 0.0091250, 0.020561, 0.047031, 0.085777", \
+                        "0.0024870, 0.0031060, 0.0047415, 0.0090621, 0.020517, 0.047262, 0.086574", \
+                        "0.0024075, 0.0030217, 0.0046545, 0.0089787, 0.020450, 0.047900, 0.088900", \
+                        "0.0023330, 0.0029454, 0.0045727, 0.0088945, 0.020379, 0.049154, 0.094857");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0056695, 0.0051064, 0.0035503, -0.00071310, -0.012162, -0.042742, -0.12439", \
-                        "0.0055990, 0.0050369, 0.0034813, -0.00075626, -0.012229, -0.042809, -0.12446", \
-                        "0.0055033, 0.0049419, 0.0033871, -0.00087984, -0.012313, -0.042904, -0.12459", \
-                        "0.0054125, 0.0048516, 0.0032970, -0.00096423, -0.012410, -0.042985, -0.12464", \
-                        "0.0053461, 0.0047799, 0.0032228, -0.0010276, -0.012481, -0.043064, -0.12471", \
-                        "0.0052794, 0.0047060, 0.0031471, -0.0010967, -0.012526, -0.043102, -0.12475", \
-                        "0.0052001, 0.0046257, 0.0030645, -0.0011705, -0.012579, -0.043143, -0.12479");
+                    values ("0.0053567, 0.0047833, 0.0032082, -0.0010667, -0.012518, -0.043097, -0.12474", \
+                        "0.0053127, 0.0047375, 0.0031629, -0.0011107, -0.012562, -0.043142, -0.12479", \
+                        "0.0052477, 0.0046751, 0.0031018, -0.0011710, -0.012622, -0.043202, -0.12485", \
+                        "0.0051859, 0.0046118, 0.0030393, -0.0012310, -0.012680, -0.043262, -0.12491", \
+                        "0.0051352, 0.0045603, 0.0029882, -0.0012771, -0.012725, -0.043305, -0.12495", \
+                        "0.0050814, 0.0045021, 0.0029305, -0.0013243, -0.012757, -0.043334, -0.12498", \
+                        "0.0050184, 0.0044384, 0.0028683, -0.0013774, -0.012796, -0.043363, -0.12501");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16828, 0.20394, 0.29695, 0.54262, 1.1978, 2.9477, 7.6209", \
-                        "0.17425, 0.21006, 0.30333, 0.54904, 1.2041, 2.9539, 7.6270", \
-                        "0.18746, 0.22343, 0.31713, 0.56340, 1.2185, 2.9682, 7.6411", \
-                        "0.21851, 0.25447, 0.34859, 0.59576, 1.2515, 3.0011, 7.6739", \
-                        "0.28050, 0.31643, 0.41055, 0.65833, 1.3150, 3.0649, 7.7377", \
-                        "0.37998, 0.41645, 0.51180, 0.76008, 1.4173, 3.1679, 7.8409", \
-                        "0.53891, 0.57533, 0.67015, 0.91965, 1.5790, 3.3300, 8.0033");
+                    values ("0.17462, 0.21096, 0.30606, 0.55824, 1.2315, 3.0301, 7.8333", \
+                        "0.18032, 0.21677, 0.31221, 0.56458, 1.2378, 3.0363, 7.8395", \
+                        "0.19323, 0.22986, 0.32579, 0.57873, 1.2521, 3.0506, 7.8537", \
+                        "0.22404, 0.26070, 0.35695, 0.61064, 1.2846, 3.0831, 7.8861", \
+                        "0.28390, 0.32037, 0.41660, 0.67080, 1.3454, 3.1442, 7.9473", \
+                        "0.38010, 0.41701, 0.51415, 0.76871, 1.4438, 3.2431, 8.0463", \
+                        "0.53304, 0.56999, 0.66656, 0.92205, 1.5988, 3.3984, 8.2017");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34285, 0.36184, 0.40477, 0.50408, 0.75615, 1.4262, 3.2152", \
-                        "0.34854, 0.36753, 0.41050, 0.50981, 0.76192, 1.4319, 3.2210", \
-                        "0.36497, 0.38398, 0.42699, 0.52635, 0.77833, 1.4485, 3.2374", \
-                        "0.40945, 0.42838, 0.47131, 0.57078, 0.82281, 1.4928, 3.2818", \
-                        "0.51916, 0.53805, 0.58096, 0.68045, 0.93250, 1.6025, 3.3915", \
-                        "0.77746, 0.79624, 0.83913, 0.93880, 1.1911, 1.8612, 3.6499", \
-                        "1.3774, 1.3962, 1.4392, 1.5391, 1.7919, 2.4622, 4.2511");
+                    values ("0.32279, 0.34074, 0.38235, 0.48085, 0.73318, 1.4050, 3.1987", \
+                        "0.32945, 0.34734, 0.38905, 0.48758, 0.73989, 1.4116, 3.2054", \
+                        "0.34733, 0.36531, 0.40691, 0.50549, 0.75788, 1.4296, 3.2233", \
+                        "0.39302, 0.41095, 0.45258, 0.55120, 0.80352, 1.4753, 3.2690", \
+                        "0.50347, 0.52134, 0.56301, 0.66169, 0.91412, 1.5858, 3.3795", \
+                        "0.76198, 0.77984, 0.82157, 0.92049, 1.1730, 1.8448, 3.6383", \
+                        "1.3617, 1.3796, 1.4215, 1.5206, 1.7736, 2.4454, 4.2390");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10815, 0.15440, 0.27841, 0.60974, 1.4947, 3.8580, 10.169", \
-                        "0.10795, 0.15441, 0.27840, 0.60971, 1.4947, 3.8580, 10.169", \
-                        "0.10808, 0.15445, 0.27835, 0.60975, 1.4947, 3.8580, 10.169", \
-                        "0.10790, 0.15442, 0.27840, 0.60971, 1.4947, 3.8580, 10.169", \
-                        "0.10904, 0.15484, 0.27846, 0.60976, 1.4947, 3.8580, 10.169", \
-                        "0.11184, 0.15857, 0.28169, 0.61101, 1.4948, 3.8580, 10.169", \
-                        "0.11561, 0.16093, 0.28409, 0.61569, 1.4976, 3.8580, 10.169");
+                    values ("0.12333, 0.17077, 0.29796, 0.63793, 1.5461, 3.9713, 10.447", \
+                        "0.12320, 0.17076, 0.29798, 0.63799, 1.5461, 3.9713, 10.447", \
+                        "0.12329, 0.17080, 0.29787, 0.63795, 1.5461, 3.9713, 10.447", \
+                        "0.12318, 0.17082, 0.29795, 0.63796, 1.5461, 3.9713, 10.447", \
+                        "0.12412, 0.17116, 0.29802, 0.63799, 1.5461, 3.9713, 10.447", \
+                        "0.12689, 0.17401, 0.30071, 0.63906, 1.5461, 3.9713, 10.447", \
+                        "0.12973, 0.17610, 0.30249, 0.64258, 1.5483, 3.9713, 10.447");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065234, 0.082240, 0.12610, 0.24493, 0.57552, 1.4719, 3.8684", \
-                        "0.065410, 0.082215, 0.12610, 0.24493, 0.57543, 1.4719, 3.8684", \
-                        "0.065276, 0.082118, 0.12601, 0.24492, 0.57542, 1.4720, 3.8685", \
-                        "0.065420, 0.082257, 0.12609, 0.24490, 0.57550, 1.4720, 3.8684", \
-                        "0.065364, 0.082303, 0.12608, 0.24486, 0.57541, 1.4720, 3.8684", \
-                        "0.065697, 0.082408, 0.12626, 0.24495, 0.57551, 1.4720, 3.8686", \
-                        "0.066129, 0.083065, 0.12665, 0.24510, 0.57553, 1.4720, 3.8686");
+                    values ("0.070000, 0.086589, 0.13043, 0.25001, 0.58224, 1.4825, 3.8887", \
+                        "0.070004, 0.086651, 0.13045, 0.24999, 0.58224, 1.4825, 3.8887", \
+                        "0.069978, 0.086533, 0.13048, 0.24998, 0.58231, 1.4825, 3.8887", \
+                        "0.069899, 0.086565, 0.13045, 0.24995, 0.58232, 1.4825, 3.8887", \
+                        "0.070062, 0.086589, 0.13045, 0.24997, 0.58231, 1.4825, 3.8887", \
+                        "0.070289, 0.086965, 0.13060, 0.25004, 0.58230, 1.4825, 3.8888", \
+                        "0.070787, 0.087363, 0.13093, 0.25011, 0.58230, 1.4826, 3.8888");
                 }
             }
         }

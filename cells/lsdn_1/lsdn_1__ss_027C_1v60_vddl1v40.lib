@@ -52,9 +52,9 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v40") {
     }
     cell ("gatelabs__lsdn_1") {
         area : 40.038;
-        cell_leakage_power : 0.0040666;
+        cell_leakage_power : 0.0040667;
         leakage_power () {
-            value : 0.0039780;
+            value : 0.0039781;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0019377;
-            rise_capacitance : 0.0019381;
-            fall_capacitance : 0.0019374;
+            capacitance : 0.0018990;
+            rise_capacitance : 0.0018992;
+            fall_capacitance : 0.0018988;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.057510;
+            max_capacitance : 0.053810;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10984, 0.12662, 0.16952, 0.28151, 0.57894, 1.3727, 3.4924", \
-                        "0.11565, 0.13245, 0.17544, 0.28750, 0.58489, 1.3786, 3.4983", \
-                        "0.12901, 0.14572, 0.18881, 0.30111, 0.59863, 1.3923, 3.5120", \
-                        "0.16029, 0.17691, 0.22004, 0.33269, 0.63058, 1.4245, 3.5441", \
-                        "0.22204, 0.23897, 0.28222, 0.39496, 0.69329, 1.4875, 3.6072", \
-                        "0.32218, 0.33945, 0.38315, 0.49686, 0.79570, 1.5901, 3.7099", \
-                        "0.48093, 0.49953, 0.54423, 0.65771, 0.95730, 1.7527, 3.8725");
+                    values ("0.11155, 0.12883, 0.17325, 0.28978, 0.59977, 1.4274, 3.6375", \
+                        "0.11736, 0.13459, 0.17918, 0.29580, 0.60580, 1.4334, 3.6434", \
+                        "0.13065, 0.14797, 0.19258, 0.30945, 0.61960, 1.4472, 3.6572", \
+                        "0.16190, 0.17912, 0.22379, 0.34098, 0.65147, 1.4792, 3.6892", \
+                        "0.22184, 0.23918, 0.28396, 0.40124, 0.71205, 1.5401, 3.7502", \
+                        "0.31903, 0.33665, 0.38176, 0.49973, 0.81092, 1.6391, 3.8493", \
+                        "0.47223, 0.49090, 0.53678, 0.65463, 0.96651, 1.7954, 4.0056");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16299, 0.17475, 0.20164, 0.26491, 0.42716, 0.85879, 2.0111", \
-                        "0.16991, 0.18169, 0.20858, 0.27190, 0.43413, 0.86574, 2.0181", \
-                        "0.18716, 0.19894, 0.22584, 0.28919, 0.45145, 0.88302, 2.0353", \
-                        "0.22945, 0.24118, 0.26810, 0.33153, 0.49382, 0.92535, 2.0777", \
-                        "0.32980, 0.34148, 0.36839, 0.43197, 0.59447, 1.0261, 2.1785", \
-                        "0.56215, 0.57395, 0.60108, 0.66491, 0.82763, 1.2594, 2.4118", \
-                        "1.0390, 1.0530, 1.0835, 1.1504, 1.3148, 1.7464, 2.8986");
+                    values ("0.15737, 0.16865, 0.19493, 0.25796, 0.42060, 0.85362, 2.0099", \
+                        "0.16462, 0.17590, 0.20221, 0.26526, 0.42790, 0.86088, 2.0171", \
+                        "0.18236, 0.19365, 0.21998, 0.28306, 0.44569, 0.87871, 2.0349", \
+                        "0.22500, 0.23625, 0.26262, 0.32579, 0.48848, 0.92152, 2.0777", \
+                        "0.32542, 0.33665, 0.36308, 0.42643, 0.58930, 1.0224, 2.1786", \
+                        "0.55660, 0.56801, 0.59471, 0.65834, 0.82136, 1.2546, 2.4109", \
+                        "1.0272, 1.0405, 1.0702, 1.1369, 1.3017, 1.7347, 2.8908");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050427, 0.071349, 0.12771, 0.27887, 0.68287, 1.7616, 4.6423", \
-                        "0.050444, 0.071355, 0.12770, 0.27888, 0.68288, 1.7616, 4.6423", \
-                        "0.050498, 0.071349, 0.12766, 0.27887, 0.68281, 1.7616, 4.6423", \
-                        "0.050559, 0.071376, 0.12771, 0.27893, 0.68289, 1.7615, 4.6424", \
-                        "0.052518, 0.072875, 0.12835, 0.27894, 0.68277, 1.7616, 4.6423", \
-                        "0.055678, 0.075623, 0.13075, 0.28115, 0.68363, 1.7617, 4.6423", \
-                        "0.064358, 0.082587, 0.13486, 0.28283, 0.68649, 1.7631, 4.6424");
+                    values ("0.058387, 0.080123, 0.13878, 0.29621, 0.71710, 1.8411, 4.8426", \
+                        "0.058386, 0.080092, 0.13871, 0.29615, 0.71710, 1.8411, 4.8426", \
+                        "0.058440, 0.080147, 0.13878, 0.29616, 0.71712, 1.8411, 4.8425", \
+                        "0.058473, 0.080178, 0.13874, 0.29612, 0.71712, 1.8411, 4.8424", \
+                        "0.060016, 0.081250, 0.13933, 0.29622, 0.71703, 1.8411, 4.8426", \
+                        "0.062939, 0.083713, 0.14112, 0.29781, 0.71752, 1.8410, 4.8425", \
+                        "0.070651, 0.089911, 0.14469, 0.29931, 0.71963, 1.8421, 4.8426");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037112, 0.047941, 0.076239, 0.15288, 0.36468, 0.93662, 2.4648", \
-                        "0.037124, 0.047948, 0.076229, 0.15291, 0.36464, 0.93666, 2.4647", \
-                        "0.037126, 0.047941, 0.076213, 0.15288, 0.36464, 0.93666, 2.4648", \
-                        "0.037193, 0.047982, 0.076263, 0.15291, 0.36464, 0.93663, 2.4647", \
-                        "0.037324, 0.048191, 0.076390, 0.15294, 0.36462, 0.93659, 2.4646", \
-                        "0.038734, 0.049297, 0.077064, 0.15316, 0.36468, 0.93656, 2.4648", \
-                        "0.050839, 0.061048, 0.087254, 0.16001, 0.36710, 0.93670, 2.4650");
+                    values ("0.040810, 0.051662, 0.080100, 0.15730, 0.37056, 0.94615, 2.4843", \
+                        "0.040808, 0.051667, 0.080098, 0.15730, 0.37057, 0.94631, 2.4844", \
+                        "0.040815, 0.051665, 0.080054, 0.15732, 0.37052, 0.94617, 2.4845", \
+                        "0.040865, 0.051722, 0.080102, 0.15731, 0.37050, 0.94634, 2.4842", \
+                        "0.041024, 0.051795, 0.080212, 0.15733, 0.37056, 0.94633, 2.4842", \
+                        "0.042824, 0.053212, 0.081021, 0.15761, 0.37058, 0.94631, 2.4844", \
+                        "0.054577, 0.064554, 0.090809, 0.16426, 0.37304, 0.94642, 2.4844");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0040416, 0.0049063, 0.0071433, 0.013001, 0.028596, 0.070192, 0.18094", \
-                        "0.0040128, 0.0048721, 0.0071142, 0.012982, 0.028565, 0.070169, 0.18086", \
-                        "0.0039268, 0.0047878, 0.0070400, 0.012915, 0.028517, 0.070112, 0.18081", \
-                        "0.0037780, 0.0046349, 0.0068853, 0.012783, 0.028398, 0.070013, 0.18075", \
-                        "0.0036090, 0.0044626, 0.0067057, 0.012620, 0.028255, 0.069884, 0.18065", \
-                        "0.0034678, 0.0043125, 0.0065461, 0.012449, 0.028107, 0.069760, 0.18058", \
-                        "0.0033534, 0.0041956, 0.0064214, 0.012319, 0.027973, 0.069655, 0.18059");
+                    values ("0.0039042, 0.0047599, 0.0069869, 0.012836, 0.028420, 0.070020, 0.18048", \
+                        "0.0038680, 0.0047247, 0.0069561, 0.012811, 0.028396, 0.069994, 0.18046", \
+                        "0.0037920, 0.0046454, 0.0068799, 0.012751, 0.028344, 0.069943, 0.18041", \
+                        "0.0036663, 0.0045156, 0.0067521, 0.012639, 0.028252, 0.069858, 0.18034", \
+                        "0.0035259, 0.0043712, 0.0066057, 0.012496, 0.028130, 0.069752, 0.18026", \
+                        "0.0034056, 0.0042467, 0.0064727, 0.012366, 0.028008, 0.069652, 0.18025", \
+                        "0.0033125, 0.0041508, 0.0063688, 0.012256, 0.027900, 0.069566, 0.18034");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0074885, 0.0067345, 0.0046298, -0.0011575, -0.016730, -0.058344, -0.16947", \
-                        "0.0074078, 0.0066545, 0.0045522, -0.0012322, -0.016818, -0.058409, -0.16955", \
-                        "0.0073029, 0.0065428, 0.0044423, -0.0013387, -0.016917, -0.058553, -0.16966", \
-                        "0.0071811, 0.0064260, 0.0043191, -0.0014490, -0.017014, -0.058638, -0.16975", \
-                        "0.0070567, 0.0062945, 0.0041893, -0.0015693, -0.017111, -0.058721, -0.16985", \
-                        "0.0069306, 0.0061581, 0.0040486, -0.0016921, -0.017202, -0.058787, -0.16991", \
-                        "0.0068271, 0.0060468, 0.0039276, -0.0018127, -0.017300, -0.058856, -0.16996");
+                    values ("0.0070890, 0.0063155, 0.0041812, -0.0016284, -0.017209, -0.058827, -0.16996", \
+                        "0.0070348, 0.0062627, 0.0041307, -0.0016773, -0.017259, -0.058877, -0.17001", \
+                        "0.0069600, 0.0061881, 0.0040585, -0.0017458, -0.017327, -0.058947, -0.17008", \
+                        "0.0068754, 0.0061003, 0.0039738, -0.0018227, -0.017396, -0.059016, -0.17015", \
+                        "0.0067806, 0.0060023, 0.0038786, -0.0019011, -0.017457, -0.059068, -0.17020", \
+                        "0.0066787, 0.0058959, 0.0037727, -0.0019901, -0.017516, -0.059111, -0.17024", \
+                        "0.0065937, 0.0058071, 0.0036778, -0.0020807, -0.017589, -0.059158, -0.17027");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10984, 0.12662, 0.16952, 0.28151, 0.57894, 1.3727, 3.4924", \
-                        "0.11565, 0.13245, 0.17544, 0.28750, 0.58489, 1.3786, 3.4983", \
-                        "0.12901, 0.14572, 0.18881, 0.30111, 0.59863, 1.3923, 3.5120", \
-                        "0.16029, 0.17691, 0.22004, 0.33269, 0.63058, 1.4245, 3.5441", \
-                        "0.22204, 0.23897, 0.28222, 0.39496, 0.69329, 1.4875, 3.6072", \
-                        "0.32218, 0.33945, 0.38315, 0.49686, 0.79570, 1.5901, 3.7099", \
-                        "0.48093, 0.49953, 0.54423, 0.65771, 0.95730, 1.7527, 3.8725");
+                    values ("0.11155, 0.12883, 0.17325, 0.28978, 0.59977, 1.4274, 3.6375", \
+                        "0.11736, 0.13459, 0.17918, 0.29580, 0.60580, 1.4334, 3.6434", \
+                        "0.13065, 0.14797, 0.19258, 0.30945, 0.61960, 1.4472, 3.6572", \
+                        "0.16190, 0.17912, 0.22379, 0.34098, 0.65147, 1.4792, 3.6892", \
+                        "0.22184, 0.23918, 0.28396, 0.40124, 0.71205, 1.5401, 3.7502", \
+                        "0.31903, 0.33665, 0.38176, 0.49973, 0.81092, 1.6391, 3.8493", \
+                        "0.47223, 0.49090, 0.53678, 0.65463, 0.96651, 1.7954, 4.0056");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16299, 0.17475, 0.20164, 0.26491, 0.42716, 0.85879, 2.0111", \
-                        "0.16991, 0.18169, 0.20858, 0.27190, 0.43413, 0.86574, 2.0181", \
-                        "0.18716, 0.19894, 0.22584, 0.28919, 0.45145, 0.88302, 2.0353", \
-                        "0.22945, 0.24118, 0.26810, 0.33153, 0.49382, 0.92535, 2.0777", \
-                        "0.32980, 0.34148, 0.36839, 0.43197, 0.59447, 1.0261, 2.1785", \
-                        "0.56215, 0.57395, 0.60108, 0.66491, 0.82763, 1.2594, 2.4118", \
-                        "1.0390, 1.0530, 1.0835, 1.1504, 1.3148, 1.7464, 2.8986");
+                    values ("0.15737, 0.16865, 0.19493, 0.25796, 0.42060, 0.85362, 2.0099", \
+                        "0.16462, 0.17590, 0.20221, 0.26526, 0.42790, 0.86088, 2.0171", \
+                        "0.18236, 0.19365, 0.21998, 0.28306, 0.44569, 0.87871, 2.0349", \
+                        "0.22500, 0.23625, 0.26262, 0.32579, 0.48848, 0.92152, 2.0777", \
+                        "0.32542, 0.33665, 0.36308, 0.42643, 0.58930, 1.0224, 2.1786", \
+                        "0.55660, 0.56801, 0.59471, 0.65834, 0.82136, 1.2546, 2.4109", \
+                        "1.0272, 1.0405, 1.0702, 1.1369, 1.3017, 1.7347, 2.8908");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050427, 0.071349, 0.12771, 0.27887, 0.68287, 1.7616, 4.6423", \
-                        "0.050444, 0.071355, 0.12770, 0.27888, 0.68288, 1.7616, 4.6423", \
-                        "0.050498, 0.071349, 0.12766, 0.27887, 0.68281, 1.7616, 4.6423", \
-                        "0.050559, 0.071376, 0.12771, 0.27893, 0.68289, 1.7615, 4.6424", \
-                        "0.052518, 0.072875, 0.12835, 0.27894, 0.68277, 1.7616, 4.6423", \
-                        "0.055678, 0.075623, 0.13075, 0.28115, 0.68363, 1.7617, 4.6423", \
-                        "0.064358, 0.082587, 0.13486, 0.28283, 0.68649, 1.7631, 4.6424");
+                    values ("0.058387, 0.080123, 0.13878, 0.29621, 0.71710, 1.8411, 4.8426", \
+                        "0.058386, 0.080092, 0.13871, 0.29615, 0.71710, 1.8411, 4.8426", \
+                        "0.058440, 0.080147, 0.13878, 0.29616, 0.71712, 1.8411, 4.8425", \
+                        "0.058473, 0.080178, 0.13874, 0.29612, 0.71712, 1.8411, 4.8424", \
+                        "0.060016, 0.081250, 0.13933, 0.29622, 0.71703, 1.8411, 4.8426", \
+                        "0.062939, 0.083713, 0.14112, 0.29781, 0.71752, 1.8410, 4.8425", \
+                        "0.070651, 0.089911, 0.14469, 0.29931, 0.71963, 1.8421, 4.8426");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037112, 0.047941, 0.076239, 0.15288, 0.36468, 0.93662, 2.4648", \
-                        "0.037124, 0.047948, 0.076229, 0.15291, 0.36464, 0.93666, 2.4647", \
-                        "0.037126, 0.047941, 0.076213, 0.15288, 0.36464, 0.93666, 2.4648", \
-                        "0.037193, 0.047982, 0.076263, 0.15291, 0.36464, 0.93663, 2.4647", \
-                        "0.037324, 0.048191, 0.076390, 0.15294, 0.36462, 0.93659, 2.4646", \
-                        "0.038734, 0.049297, 0.077064, 0.15316, 0.36468, 0.93656, 2.4648", \
-                        "0.050839, 0.061048, 0.087254, 0.16001, 0.36710, 0.93670, 2.4650");
+                    values ("0.040810, 0.051662, 0.080100, 0.15730, 0.37056, 0.94615, 2.4843", \
+                        "0.040808, 0.051667, 0.080098, 0.15730, 0.37057, 0.94631, 2.4844", \
+                        "0.040815, 0.051665, 0.080054, 0.15732, 0.37052, 0.94617, 2.4845", \
+                        "0.040865, 0.051722, 0.080102, 0.15731, 0.37050, 0.94634, 2.4842", \
+                        "0.041024, 0.051795, 0.080212, 0.15733, 0.37056, 0.94633, 2.4842", \
+                        "0.042824, 0.053212, 0.081021, 0.15761, 0.37058, 0.94631, 2.4844", \
+                        "0.054577, 0.064554, 0.090809, 0.16426, 0.37304, 0.94642, 2.4844");
                 }
             }
         }

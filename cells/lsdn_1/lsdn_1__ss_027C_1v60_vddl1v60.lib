@@ -54,7 +54,7 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v60") {
         area : 40.038;
         cell_leakage_power : 0.0055188;
         leakage_power () {
-            value : 0.0055187;
+            value : 0.0055188;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020577;
-            rise_capacitance : 0.0020579;
-            fall_capacitance : 0.0020575;
+            capacitance : 0.0020035;
+            rise_capacitance : 0.0020039;
+            fall_capacitance : 0.0020031;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.090474;
+            max_capacitance : 0.083773;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092647, 0.10369, 0.13140, 0.20276, 0.39115, 0.89347, 2.2346", \
-                        "0.098141, 0.10918, 0.13693, 0.20832, 0.39667, 0.89899, 2.2401", \
-                        "0.11118, 0.12215, 0.14984, 0.22135, 0.40984, 0.91215, 2.2533", \
-                        "0.14219, 0.15310, 0.18074, 0.25233, 0.44110, 0.94357, 2.2847", \
-                        "0.20384, 0.21511, 0.24316, 0.31478, 0.50381, 1.0065, 2.3478", \
-                        "0.30397, 0.31620, 0.34499, 0.41715, 0.60687, 1.1096, 2.4510", \
-                        "0.46012, 0.47506, 0.50696, 0.58010, 0.76954, 1.2733, 2.6145");
+                    values ("0.092585, 0.10404, 0.13299, 0.20783, 0.40606, 0.93483, 2.3466", \
+                        "0.098207, 0.10964, 0.13862, 0.21355, 0.41177, 0.94050, 2.3523", \
+                        "0.11135, 0.12273, 0.15170, 0.22674, 0.42502, 0.95381, 2.3657", \
+                        "0.14242, 0.15374, 0.18264, 0.25781, 0.45636, 0.98530, 2.3972", \
+                        "0.20253, 0.21410, 0.24331, 0.31856, 0.51727, 1.0464, 2.4583", \
+                        "0.29994, 0.31228, 0.34210, 0.41771, 0.61704, 1.1462, 2.5582", \
+                        "0.45115, 0.46582, 0.49828, 0.57479, 0.77399, 1.3039, 2.7159");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10612, 0.11508, 0.13564, 0.18423, 0.30910, 0.64118, 1.5277", \
-                        "0.11259, 0.12154, 0.14214, 0.19076, 0.31557, 0.64766, 1.5342", \
-                        "0.12823, 0.13718, 0.15776, 0.20642, 0.33128, 0.66336, 1.5499", \
-                        "0.16565, 0.17455, 0.19513, 0.24388, 0.36886, 0.70102, 1.5876", \
-                        "0.25232, 0.26129, 0.28201, 0.33102, 0.45621, 0.78852, 1.6751", \
-                        "0.41896, 0.42929, 0.45200, 0.50296, 0.62913, 0.96138, 1.8480", \
-                        "0.71737, 0.73090, 0.75840, 0.81360, 0.94140, 1.2752, 2.1614");
+                    values ("0.10396, 0.11262, 0.13283, 0.18134, 0.30657, 0.63990, 1.5300", \
+                        "0.11056, 0.11923, 0.13947, 0.18801, 0.31323, 0.64657, 1.5367", \
+                        "0.12641, 0.13505, 0.15533, 0.20391, 0.32915, 0.66250, 1.5526", \
+                        "0.16394, 0.17258, 0.19287, 0.24159, 0.36696, 0.70036, 1.5904", \
+                        "0.25016, 0.25889, 0.27937, 0.32830, 0.45391, 0.78738, 1.6775", \
+                        "0.41392, 0.42383, 0.44611, 0.49695, 0.62355, 0.95702, 1.8471", \
+                        "0.70704, 0.71984, 0.74636, 0.80109, 0.92914, 1.2642, 2.1541");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033885, 0.046949, 0.082418, 0.17920, 0.43834, 1.1303, 2.9783", \
-                        "0.033801, 0.046948, 0.082412, 0.17914, 0.43840, 1.1304, 2.9784", \
-                        "0.033876, 0.046972, 0.082486, 0.17921, 0.43844, 1.1304, 2.9784", \
-                        "0.034020, 0.047008, 0.082547, 0.17918, 0.43839, 1.1304, 2.9785", \
-                        "0.036276, 0.048973, 0.083675, 0.17935, 0.43829, 1.1304, 2.9785", \
-                        "0.041877, 0.053667, 0.086712, 0.18124, 0.43939, 1.1305, 2.9786", \
-                        "0.056528, 0.066815, 0.095641, 0.18452, 0.44096, 1.1322, 2.9787");
+                    values ("0.039230, 0.053109, 0.090626, 0.19261, 0.46590, 1.1958, 3.1449", \
+                        "0.039353, 0.053119, 0.090626, 0.19265, 0.46599, 1.1959, 3.1449", \
+                        "0.039266, 0.053134, 0.090702, 0.19270, 0.46590, 1.1959, 3.1448", \
+                        "0.039387, 0.053162, 0.090670, 0.19260, 0.46602, 1.1959, 3.1449", \
+                        "0.041323, 0.054855, 0.091688, 0.19290, 0.46591, 1.1959, 3.1449", \
+                        "0.046369, 0.058857, 0.094171, 0.19437, 0.46686, 1.1960, 3.1450", \
+                        "0.059299, 0.070306, 0.10205, 0.19706, 0.46776, 1.1971, 3.1451");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027025, 0.035257, 0.057016, 0.11599, 0.27848, 0.71657, 1.8872", \
-                        "0.027028, 0.035275, 0.056970, 0.11596, 0.27849, 0.71666, 1.8870", \
-                        "0.027019, 0.035296, 0.057003, 0.11596, 0.27847, 0.71664, 1.8870", \
-                        "0.027118, 0.035415, 0.057053, 0.11599, 0.27850, 0.71665, 1.8872", \
-                        "0.028069, 0.036193, 0.057529, 0.11615, 0.27851, 0.71651, 1.8871", \
-                        "0.035210, 0.043042, 0.063488, 0.12012, 0.27969, 0.71668, 1.8871", \
-                        "0.051009, 0.058900, 0.077729, 0.12921, 0.28388, 0.71890, 1.8873");
+                    values ("0.030033, 0.038410, 0.060318, 0.11991, 0.28388, 0.72584, 1.9066", \
+                        "0.030072, 0.038400, 0.060336, 0.11990, 0.28388, 0.72578, 1.9066", \
+                        "0.030051, 0.038408, 0.060339, 0.11990, 0.28388, 0.72579, 1.9067", \
+                        "0.030155, 0.038493, 0.060386, 0.11990, 0.28387, 0.72579, 1.9070", \
+                        "0.031174, 0.039258, 0.060864, 0.12007, 0.28389, 0.72583, 1.9070", \
+                        "0.038133, 0.045898, 0.066546, 0.12400, 0.28516, 0.72598, 1.9070", \
+                        "0.053343, 0.060954, 0.079868, 0.13234, 0.28892, 0.72814, 1.9070");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0054331, 0.0065756, 0.0095291, 0.017224, 0.037609, 0.091962, 0.23709", \
-                        "0.0053435, 0.0064853, 0.0094448, 0.017146, 0.037527, 0.091885, 0.23702", \
-                        "0.0051804, 0.0063183, 0.0092726, 0.016996, 0.037386, 0.091741, 0.23685", \
-                        "0.0049426, 0.0060634, 0.0090110, 0.016737, 0.037163, 0.091544, 0.23669", \
-                        "0.0047092, 0.0058221, 0.0087640, 0.016497, 0.036947, 0.091358, 0.23651", \
-                        "0.0045513, 0.0056640, 0.0085789, 0.016305, 0.036763, 0.091214, 0.23638", \
-                        "0.0044624, 0.0055615, 0.0084710, 0.016180, 0.036639, 0.091102, 0.23631");
+                    values ("0.0052913, 0.0064228, 0.0093600, 0.017037, 0.037409, 0.091768, 0.23689", \
+                        "0.0052103, 0.0063406, 0.0092804, 0.016964, 0.037337, 0.091694, 0.23681", \
+                        "0.0050705, 0.0061927, 0.0091289, 0.016824, 0.037210, 0.091569, 0.23669", \
+                        "0.0048637, 0.0059770, 0.0089072, 0.016618, 0.037031, 0.091406, 0.23653", \
+                        "0.0046714, 0.0057800, 0.0087021, 0.016413, 0.036848, 0.091251, 0.23639", \
+                        "0.0045394, 0.0056422, 0.0085514, 0.016259, 0.036701, 0.091129, 0.23629", \
+                        "0.0044703, 0.0055636, 0.0084650, 0.016163, 0.036599, 0.091052, 0.23624");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0095691, 0.0085966, 0.0058662, -0.0016675, -0.021989, -0.076337, -0.22148", \
-                        "0.0094731, 0.0085030, 0.0057791, -0.0017545, -0.022074, -0.076414, -0.22157", \
-                        "0.0093364, 0.0083674, 0.0056336, -0.0018860, -0.022207, -0.076571, -0.22170", \
-                        "0.0091662, 0.0081803, 0.0054542, -0.0020526, -0.022357, -0.076686, -0.22185", \
-                        "0.0089688, 0.0079753, 0.0052443, -0.0022336, -0.022481, -0.076789, -0.22193", \
-                        "0.0088141, 0.0078071, 0.0050621, -0.0024091, -0.022618, -0.076890, -0.22200", \
-                        "0.0087149, 0.0076976, 0.0049307, -0.0025537, -0.022744, -0.076972, -0.22205");
+                    values ("0.0090697, 0.0080691, 0.0052949, -0.0022806, -0.022623, -0.076976, -0.22212", \
+                        "0.0090047, 0.0080050, 0.0052344, -0.0023381, -0.022681, -0.077035, -0.22218", \
+                        "0.0089086, 0.0079072, 0.0051405, -0.0024239, -0.022763, -0.077117, -0.22226", \
+                        "0.0087768, 0.0077716, 0.0050087, -0.0025326, -0.022852, -0.077198, -0.22234", \
+                        "0.0086262, 0.0076145, 0.0048562, -0.0026567, -0.022941, -0.077267, -0.22240", \
+                        "0.0085024, 0.0074816, 0.0047176, -0.0027853, -0.023029, -0.077324, -0.22245", \
+                        "0.0084253, 0.0073950, 0.0046170, -0.0028897, -0.023115, -0.077372, -0.22247");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_027C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092647, 0.10369, 0.13140, 0.20276, 0.39115, 0.89347, 2.2346", \
-                        "0.098141, 0.10918, 0.13693, 0.20832, 0.39667, 0.89899, 2.2401", \
-                        "0.11118, 0.12215, 0.14984, 0.22135, 0.40984, 0.91215, 2.2533", \
-                        "0.14219, 0.15310, 0.18074, 0.25233, 0.44110, 0.94357, 2.2847", \
-                        "0.20384, 0.21511, 0.24316, 0.31478, 0.50381, 1.0065, 2.3478", \
-                        "0.30397, 0.31620, 0.34499, 0.41715, 0.60687, 1.1096, 2.4510", \
-                        "0.46012, 0.47506, 0.50696, 0.58010, 0.76954, 1.2733, 2.6145");
+                    values ("0.092585, 0.10404, 0.13299, 0.20783, 0.40606, 0.93483, 2.3466", \
+                        "0.098207, 0.10964, 0.13862, 0.21355, 0.41177, 0.94050, 2.3523", \
+                        "0.11135, 0.12273, 0.15170, 0.22674, 0.42502, 0.95381, 2.3657", \
+                        "0.14242, 0.15374, 0.18264, 0.25781, 0.45636, 0.98530, 2.3972", \
+                        "0.20253, 0.21410, 0.24331, 0.31856, 0.51727, 1.0464, 2.4583", \
+                        "0.29994, 0.31228, 0.34210, 0.41771, 0.61704, 1.1462, 2.5582", \
+                        "0.45115, 0.46582, 0.49828, 0.57479, 0.77399, 1.3039, 2.7159");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10612, 0.11508, 0.13564, 0.18423, 0.30910, 0.64118, 1.5277", \
-                        "0.11259, 0.12154, 0.14214, 0.19076, 0.31557, 0.64766, 1.5342", \
-                        "0.12823, 0.13718, 0.15776, 0.20642, 0.33128, 0.66336, 1.5499", \
-                        "0.16565, 0.17455, 0.19513, 0.24388, 0.36886, 0.70102, 1.5876", \
-                        "0.25232, 0.26129, 0.28201, 0.33102, 0.45621, 0.78852, 1.6751", \
-                        "0.41896, 0.42929, 0.45200, 0.50296, 0.62913, 0.96138, 1.8480", \
-                        "0.71737, 0.73090, 0.75840, 0.81360, 0.94140, 1.2752, 2.1614");
+                    values ("0.10396, 0.11262, 0.13283, 0.18134, 0.30657, 0.63990, 1.5300", \
+                        "0.11056, 0.11923, 0.13947, 0.18801, 0.31323, 0.64657, 1.5367", \
+                        "0.12641, 0.13505, 0.15533, 0.20391, 0.32915, 0.66250, 1.5526", \
+                        "0.16394, 0.17258, 0.19287, 0.24159, 0.36696, 0.70036, 1.5904", \
+                        "0.25016, 0.25889, 0.27937, 0.32830, 0.45391, 0.78738, 1.6775", \
+                        "0.41392, 0.42383, 0.44611, 0.49695, 0.62355, 0.95702, 1.8471", \
+                        "0.70704, 0.71984, 0.74636, 0.80109, 0.92914, 1.2642, 2.1541");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033885, 0.046949, 0.082418, 0.17920, 0.43834, 1.1303, 2.9783", \
-                        "0.033801, 0.046948, 0.082412, 0.17914, 0.43840, 1.1304, 2.9784", \
-                        "0.033876, 0.046972, 0.082486, 0.17921, 0.43844, 1.1304, 2.9784", \
-                        "0.034020, 0.047008, 0.082547, 0.17918, 0.43839, 1.1304, 2.9785", \
-                        "0.036276, 0.048973, 0.083675, 0.17935, 0.43829, 1.1304, 2.9785", \
-                        "0.041877, 0.053667, 0.086712, 0.18124, 0.43939, 1.1305, 2.9786", \
-                        "0.056528, 0.066815, 0.095641, 0.18452, 0.44096, 1.1322, 2.9787");
+                    values ("0.039230, 0.053109, 0.090626, 0.19261, 0.46590, 1.1958, 3.1449", \
+                        "0.039353, 0.053119, 0.090626, 0.19265, 0.46599, 1.1959, 3.1449", \
+                        "0.039266, 0.053134, 0.090702, 0.19270, 0.46590, 1.1959, 3.1448", \
+                        "0.039387, 0.053162, 0.090670, 0.19260, 0.46602, 1.1959, 3.1449", \
+                        "0.041323, 0.054855, 0.091688, 0.19290, 0.46591, 1.1959, 3.1449", \
+                        "0.046369, 0.058857, 0.094171, 0.19437, 0.46686, 1.1960, 3.1450", \
+                        "0.059299, 0.070306, 0.10205, 0.19706, 0.46776, 1.1971, 3.1451");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027025, 0.035257, 0.057016, 0.11599, 0.27848, 0.71657, 1.8872", \
-                        "0.027028, 0.035275, 0.056970, 0.11596, 0.27849, 0.71666, 1.8870", \
-                        "0.027019, 0.035296, 0.057003, 0.11596, 0.27847, 0.71664, 1.8870", \
-                        "0.027118, 0.035415, 0.057053, 0.11599, 0.27850, 0.71665, 1.8872", \
-                        "0.028069, 0.036193, 0.057529, 0.11615, 0.27851, 0.71651, 1.8871", \
-                        "0.035210, 0.043042, 0.063488, 0.12012, 0.27969, 0.71668, 1.8871", \
-                        "0.051009, 0.058900, 0.077729, 0.12921, 0.28388, 0.71890, 1.8873");
+                    values ("0.030033, 0.038410, 0.060318, 0.11991, 0.28388, 0.72584, 1.9066", \
+                        "0.030072, 0.038400, 0.060336, 0.11990, 0.28388, 0.72578, 1.9066", \
+                        "0.030051, 0.038408, 0.060339, 0.11990, 0.28388, 0.72579, 1.9067", \
+                        "0.030155, 0.038493, 0.060386, 0.11990, 0.28387, 0.72579, 1.9070", \
+                        "0.031174, 0.039258, 0.060864, 0.12007, 0.28389, 0.72583, 1.9070", \
+                        "0.038133, 0.045898, 0.066546, 0.12400, 0.28516, 0.72598, 1.9070", \
+                        "0.053343, 0.060954, 0.079868, 0.13234, 0.28892, 0.72814, 1.9070");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v00") {
         area : 40.038;
         cell_leakage_power : 0.023803;
         leakage_power () {
-            value : 0.024775;
+            value : 0.024774;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0017973;
-            rise_capacitance : 0.0017967;
-            fall_capacitance : 0.0017980;
+            capacitance : 0.0017949;
+            rise_capacitance : 0.0017951;
+            fall_capacitance : 0.0017946;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.021397;
+            max_capacitance : 0.020311;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19653, 0.23790, 0.34673, 0.63636, 1.4101, 3.4768, 8.9961", \
-                        "0.20245, 0.24400, 0.35295, 0.64245, 1.4160, 3.4826, 9.0018", \
-                        "0.21504, 0.25699, 0.36651, 0.65621, 1.4296, 3.4961, 9.0153", \
-                        "0.24372, 0.28601, 0.39643, 0.68694, 1.4604, 3.5267, 9.0458", \
-                        "0.29772, 0.34014, 0.45102, 0.74261, 1.5168, 3.5831, 9.1021", \
-                        "0.37454, 0.41796, 0.53105, 0.82368, 1.5987, 3.6653, 9.1842", \
-                        "0.47590, 0.51924, 0.63185, 0.92709, 1.7053, 3.7723, 9.2912");
+                    values ("0.20262, 0.24450, 0.35516, 0.65039, 1.4396, 3.5480, 9.1788", \
+                        "0.20823, 0.25030, 0.36118, 0.65643, 1.4456, 3.5539, 9.1847", \
+                        "0.22044, 0.26286, 0.37437, 0.66996, 1.4591, 3.5673, 9.1981", \
+                        "0.24852, 0.29126, 0.40343, 0.69974, 1.4891, 3.5973, 9.2280", \
+                        "0.29982, 0.34270, 0.45529, 0.75238, 1.5422, 3.6505, 9.2810", \
+                        "0.37318, 0.41667, 0.53094, 0.82884, 1.6193, 3.7278, 9.3583", \
+                        "0.46807, 0.51143, 0.62522, 0.92514, 1.7181, 3.8268, 9.4572");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.48530, 0.51925, 0.59875, 0.79164, 1.2934, 2.6302, 6.1992", \
-                        "0.48928, 0.52327, 0.60281, 0.79577, 1.2976, 2.6343, 6.2033", \
-                        "0.50320, 0.53712, 0.61663, 0.80963, 1.3115, 2.6481, 6.2173", \
-                        "0.54442, 0.57830, 0.65779, 0.85084, 1.3528, 2.6893, 6.2584", \
-                        "0.65118, 0.68496, 0.76441, 0.95752, 1.4594, 2.7960, 6.3649", \
-                        "0.90596, 0.93955, 1.0189, 1.2123, 1.7145, 3.0511, 6.6199", \
-                        "1.4991, 1.5325, 1.6119, 1.8057, 2.3089, 3.6461, 7.2148");
+                    values ("0.45727, 0.48958, 0.56703, 0.75865, 1.2608, 2.5994, 6.1739", \
+                        "0.46269, 0.49500, 0.57245, 0.76419, 1.2663, 2.6050, 6.1794", \
+                        "0.47868, 0.51098, 0.58848, 0.78022, 1.2823, 2.6210, 6.1953", \
+                        "0.52201, 0.55428, 0.63178, 0.82358, 1.3258, 2.6643, 6.2389", \
+                        "0.63004, 0.66224, 0.73980, 0.93171, 1.4339, 2.7724, 6.3469", \
+                        "0.88550, 0.91760, 0.99511, 1.1873, 1.6898, 3.0282, 6.6026", \
+                        "1.4788, 1.5109, 1.5885, 1.7813, 2.2845, 3.6236, 7.1978");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13020, 0.18462, 0.33016, 0.71920, 1.7583, 4.5330, 11.943", \
-                        "0.13017, 0.18462, 0.33014, 0.71920, 1.7583, 4.5330, 11.943", \
-                        "0.13001, 0.18462, 0.33005, 0.71918, 1.7583, 4.5330, 11.944", \
-                        "0.12996, 0.18444, 0.33004, 0.71921, 1.7583, 4.5330, 11.943", \
-                        "0.13105, 0.18494, 0.33013, 0.71921, 1.7583, 4.5330, 11.943", \
-                        "0.13566, 0.19019, 0.33460, 0.72069, 1.7583, 4.5330, 11.944", \
-                        "0.13938, 0.19269, 0.33751, 0.72718, 1.7619, 4.5331, 11.944");
+                    values ("0.14680, 0.20252, 0.35082, 0.74740, 1.8066, 4.6351, 12.189", \
+                        "0.14697, 0.20251, 0.35083, 0.74740, 1.8066, 4.6351, 12.189", \
+                        "0.14707, 0.20237, 0.35073, 0.74736, 1.8066, 4.6351, 12.189", \
+                        "0.14709, 0.20252, 0.35082, 0.74740, 1.8066, 4.6351, 12.189", \
+                        "0.14825, 0.20275, 0.35090, 0.74742, 1.8066, 4.6351, 12.189", \
+                        "0.15138, 0.20709, 0.35439, 0.74859, 1.8066, 4.6351, 12.190", \
+                        "0.15540, 0.20910, 0.35679, 0.75359, 1.8094, 4.6351, 12.189");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11484, 0.14863, 0.23863, 0.48561, 1.1614, 2.9757, 7.8216", \
-                        "0.11483, 0.14874, 0.23867, 0.48563, 1.1614, 2.9757, 7.8215", \
-                        "0.11503, 0.14880, 0.23862, 0.48558, 1.1614, 2.9757, 7.8216", \
-                        "0.11502, 0.14866, 0.23875, 0.48564, 1.1614, 2.9758, 7.8216", \
-                        "0.11508, 0.14894, 0.23881, 0.48563, 1.1614, 2.9758, 7.8216", \
-                        "0.11516, 0.14913, 0.23893, 0.48573, 1.1615, 2.9758, 7.8216", \
-                        "0.11595, 0.14961, 0.23940, 0.48594, 1.1615, 2.9757, 7.8216");
+                    values ("0.12308, 0.15694, 0.24702, 0.49482, 1.1724, 2.9908, 7.8469", \
+                        "0.12333, 0.15692, 0.24701, 0.49481, 1.1725, 2.9907, 7.8469", \
+                        "0.12338, 0.15694, 0.24695, 0.49481, 1.1725, 2.9907, 7.8469", \
+                        "0.12314, 0.15684, 0.24700, 0.49475, 1.1725, 2.9907, 7.8469", \
+                        "0.12362, 0.15710, 0.24695, 0.49483, 1.1725, 2.9908, 7.8469", \
+                        "0.12387, 0.15720, 0.24730, 0.49490, 1.1724, 2.9907, 7.8469", \
+                        "0.12452, 0.15783, 0.24765, 0.49503, 1.1725, 2.9908, 7.8469");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0018700, 0.0022915, 0.0034059, 0.0063752, 0.014224, 0.028631, 0.092260", \
-                        "0.0018675, 0.0022914, 0.0034058, 0.0063758, 0.014224, 0.028654, 0.092094", \
-                        "0.0018488, 0.0022771, 0.0033972, 0.0063708, 0.014218, 0.028698, 0.092320", \
-                        "0.0018091, 0.0022399, 0.0033710, 0.0063529, 0.014206, 0.028800, 0.092215", \
-                        "0.0017397, 0.0021730, 0.0033133, 0.0063115, 0.014184, 0.029094, 0.092178", \
-                        "0.0016646, 0.0020967, 0.0032329, 0.0062358, 0.014150, 0.029941, 0.092123", \
-                        "0.0015830, 0.0020127, 0.0031527, 0.0061536, 0.014112, 0.031768, 0.092062");
+                    values ("0.0017641, 0.0021827, 0.0032936, 0.0062632, 0.014079, 0.027778, 0.092135", \
+                        "0.0017573, 0.0021784, 0.0032915, 0.0062615, 0.014077, 0.027799, 0.092131", \
+                        "0.0017353, 0.0021607, 0.0032808, 0.0062543, 0.014073, 0.027846, 0.092123", \
+                        "0.0016986, 0.0021275, 0.0032551, 0.0062365, 0.014064, 0.027960, 0.092103", \
+                        "0.0016439, 0.0020748, 0.0032070, 0.0061979, 0.014048, 0.028295, 0.092073", \
+                        "0.0015801, 0.0020083, 0.0031416, 0.0061391, 0.014033, 0.029220, 0.092028", \
+                        "0.0015134, 0.0019393, 0.0030741, 0.0060731, 0.014021, 0.031221, 0.091977");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0042995, 0.0039140, 0.0028407, -0.00011185, -0.0080611, -0.029305, -0.086054", \
-                        "0.0042403, 0.0038546, 0.0027917, -0.00018434, -0.0081180, -0.029362, -0.086109", \
-                        "0.0041507, 0.0037608, 0.0026979, -0.00025335, -0.0081894, -0.029445, -0.086193", \
-                        "0.0040693, 0.0036892, 0.0026086, -0.00033784, -0.0082872, -0.029520, -0.086279", \
-                        "0.0040048, 0.0036173, 0.0025408, -0.00040756, -0.0083484, -0.029597, -0.086342", \
-                        "0.0039523, 0.0035603, 0.0024813, -0.00045999, -0.0083979, -0.029640, -0.086388", \
-                        "0.0038879, 0.0034927, 0.0024142, -0.00052202, -0.0084448, -0.029676, -0.086420");
+                    values ("0.0040699, 0.0036759, 0.0025878, -0.00037516, -0.0083254, -0.029567, -0.086312", \
+                        "0.0040289, 0.0036346, 0.0025477, -0.00041423, -0.0083644, -0.029607, -0.086351", \
+                        "0.0039727, 0.0035780, 0.0024915, -0.00046977, -0.0084201, -0.029661, -0.086407", \
+                        "0.0039130, 0.0035183, 0.0024321, -0.00052812, -0.0084767, -0.029719, -0.086464", \
+                        "0.0038662, 0.0034704, 0.0023846, -0.00057259, -0.0085207, -0.029764, -0.086507", \
+                        "0.0038253, 0.0034260, 0.0023393, -0.00061211, -0.0085544, -0.029794, -0.086538", \
+                        "0.0037722, 0.0033722, 0.0022856, -0.00065802, -0.0085860, -0.029820, -0.086560");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19653, 0.23790, 0.34673, 0.63636, 1.4101, 3.4768, 8.9961", \
-                        "0.20245, 0.24400, 0.35295, 0.64245, 1.4160, 3.4826, 9.0018", \
-                        "0.21504, 0.25699, 0.36651, 0.65621, 1.4296, 3.4961, 9.0153", \
-                        "0.24372, 0.28601, 0.39643, 0.68694, 1.4604, 3.5267, 9.0458", \
-                        "0.29772, 0.34014, 0.45102, 0.74261, 1.5168, 3.5831, 9.1021", \
-                        "0.37454, 0.41796, 0.53105, 0.82368, 1.5987, 3.6653, 9.1842", \
-                        "0.47590, 0.51924, 0.63185, 0.92709, 1.7053, 3.7723, 9.2912");
+                    values ("0.20262, 0.24450, 0.35516, 0.65039, 1.4396, 3.5480, 9.1788", \
+                        "0.20823, 0.25030, 0.36118, 0.65643, 1.4456, 3.5539, 9.1847", \
+                        "0.22044, 0.26286, 0.37437, 0.66996, 1.4591, 3.5673, 9.1981", \
+                        "0.24852, 0.29126, 0.40343, 0.69974, 1.4891, 3.5973, 9.2280", \
+                        "0.29982, 0.34270, 0.45529, 0.75238, 1.5422, 3.6505, 9.2810", \
+                        "0.37318, 0.41667, 0.53094, 0.82884, 1.6193, 3.7278, 9.3583", \
+                        "0.46807, 0.51143, 0.62522, 0.92514, 1.7181, 3.8268, 9.4572");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.48530, 0.51925, 0.59875, 0.79164, 1.2934, 2.6302, 6.1992", \
-                        "0.48928, 0.52327, 0.60281, 0.79577, 1.2976, 2.6343, 6.2033", \
-                        "0.50320, 0.53712, 0.61663, 0.80963, 1.3115, 2.6481, 6.2173", \
-                        "0.54442, 0.57830, 0.65779, 0.85084, 1.3528, 2.6893, 6.2584", \
-                        "0.65118, 0.68496, 0.76441, 0.95752, 1.4594, 2.7960, 6.3649", \
-                        "0.90596, 0.93955, 1.0189, 1.2123, 1.7145, 3.0511, 6.6199", \
-                        "1.4991, 1.5325, 1.6119, 1.8057, 2.3089, 3.6461, 7.2148");
+                    values ("0.45727, 0.48958, 0.56703, 0.75865, 1.2608, 2.5994, 6.1739", \
+                        "0.46269, 0.49500, 0.57245, 0.76419, 1.2663, 2.6050, 6.1794", \
+                        "0.47868, 0.51098, 0.58848, 0.78022, 1.2823, 2.6210, 6.1953", \
+                        "0.52201, 0.55428, 0.63178, 0.82358, 1.3258, 2.6643, 6.2389", \
+                        "0.63004, 0.66224, 0.73980, 0.93171, 1.4339, 2.7724, 6.3469", \
+                        "0.88550, 0.91760, 0.99511, 1.1873, 1.6898, 3.0282, 6.6026", \
+                        "1.4788, 1.5109, 1.5885, 1.7813, 2.2845, 3.6236, 7.1978");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13020, 0.18462, 0.33016, 0.71920, 1.7583, 4.5330, 11.943", \
-                        "0.13017, 0.18462, 0.33014, 0.71920, 1.7583, 4.5330, 11.943", \
-                        "0.13001, 0.18462, 0.33005, 0.71918, 1.7583, 4.5330, 11.944", \
-                        "0.12996, 0.18444, 0.33004, 0.71921, 1.7583, 4.5330, 11.943", \
-                        "0.13105, 0.18494, 0.33013, 0.71921, 1.7583, 4.5330, 11.943", \
-                        "0.13566, 0.19019, 0.33460, 0.72069, 1.7583, 4.5330, 11.944", \
-                        "0.13938, 0.19269, 0.33751, 0.72718, 1.7619, 4.5331, 11.944");
+                    values ("0.14680, 0.20252, 0.35082, 0.74740, 1.8066, 4.6351, 12.189", \
+                        "0.14697, 0.20251, 0.35083, 0.74740, 1.8066, 4.6351, 12.189", \
+                        "0.14707, 0.20237, 0.35073, 0.74736, 1.8066, 4.6351, 12.189", \
+                        "0.14709, 0.20252, 0.35082, 0.74740, 1.8066, 4.6351, 12.189", \
+                        "0.14825, 0.20275, 0.35090, 0.74742, 1.8066, 4.6351, 12.189", \
+                        "0.15138, 0.20709, 0.35439, 0.74859, 1.8066, 4.6351, 12.190", \
+                        "0.15540, 0.20910, 0.35679, 0.75359, 1.8094, 4.6351, 12.189");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11484, 0.14863, 0.23863, 0.48561, 1.1614, 2.9757, 7.8216", \
-                        "0.11483, 0.14874, 0.23867, 0.48563, 1.1614, 2.9757, 7.8215", \
-                        "0.11503, 0.14880, 0.23862, 0.48558, 1.1614, 2.9757, 7.8216", \
-                        "0.11502, 0.14866, 0.23875, 0.48564, 1.1614, 2.9758, 7.8216", \
-                        "0.11508, 0.14894, 0.23881, 0.48563, 1.1614, 2.9758, 7.8216", \
-                        "0.11516, 0.14913, 0.23893, 0.48573, 1.1615, 2.9758, 7.8216", \
-                        "0.11595, 0.14961, 0.23940, 0.48594, 1.1615, 2.9757, 7.8216");
+                    values ("0.12308, 0.15694, 0.24702, 0.49482, 1.1724, 2.9908, 7.8469", \
+                        "0.12333, 0.15692, 0.24701, 0.49481, 1.1725, 2.9907, 7.8469", \
+                        "0.12338, 0.15694, 0.24695, 0.49481, 1.1725, 2.9907, 7.8469", \
+                        "0.12314, 0.15684, 0.24700, 0.49475, 1.1725, 2.9907, 7.8469", \
+                        "0.12362, 0.15710, 0.24695, 0.49483, 1.1725, 2.9908, 7.8469", \
+                        "0.12387, 0.15720, 0.24730, 0.49490, 1.1724, 2.9907, 7.8469", \
+                        "0.12452, 0.15783, 0.24765, 0.49503, 1.1725, 2.9908, 7.8469");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018999;
-            rise_capacitance : 0.0019001;
-            fall_capacitance : 0.0018997;
+            capacitance : 0.0018802;
+            rise_capacitance : 0.0018808;
+            fall_capacitance : 0.0018797;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.048696;
+            max_capacitance : 0.045884;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12424, 0.14366, 0.19328, 0.32354, 0.67047, 1.5968, 4.0705", \
-                        "0.12981, 0.14925, 0.19897, 0.32925, 0.67612, 1.6024, 4.0760", \
-                        "0.14221, 0.16175, 0.21171, 0.34222, 0.68914, 1.6154, 4.0889", \
-                        "0.17115, 0.19071, 0.24090, 0.37192, 0.71912, 1.6454, 4.1189", \
-                        "0.22506, 0.24506, 0.29563, 0.42701, 0.77468, 1.7011, 4.1747", \
-                        "0.30338, 0.32388, 0.37539, 0.50855, 0.85695, 1.7836, 4.2573", \
-                        "0.40658, 0.42880, 0.48173, 0.61482, 0.96498, 1.8931, 4.3667");
+                    values ("0.12579, 0.14556, 0.19654, 0.33100, 0.68958, 1.6472, 4.2044", \
+                        "0.13127, 0.15105, 0.20220, 0.33676, 0.69529, 1.6529, 4.2101", \
+                        "0.14370, 0.16361, 0.21496, 0.34975, 0.70839, 1.6659, 4.2231", \
+                        "0.17228, 0.19223, 0.24383, 0.37905, 0.73797, 1.6955, 4.2528", \
+                        "0.22401, 0.24433, 0.29621, 0.43174, 0.79100, 1.7488, 4.3060", \
+                        "0.29917, 0.31981, 0.37243, 0.50931, 0.86917, 1.8271, 4.3844", \
+                        "0.39636, 0.41849, 0.47224, 0.60916, 0.97037, 1.9294, 4.4866");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21807, 0.23563, 0.27644, 0.37459, 0.62884, 1.3059, 3.1135", \
-                        "0.22448, 0.24203, 0.28292, 0.38108, 0.63535, 1.3124, 3.1199", \
-                        "0.24097, 0.25853, 0.29940, 0.39763, 0.65189, 1.3289, 3.1364", \
-                        "0.28242, 0.29995, 0.34081, 0.43911, 0.69339, 1.3704, 3.1779", \
-                        "0.38233, 0.39972, 0.44057, 0.53907, 0.79361, 1.4707, 3.2783", \
-                        "0.61607, 0.63344, 0.67433, 0.77318, 1.0281, 1.7055, 3.5132", \
-                        "1.1128, 1.1323, 1.1761, 1.2780, 1.5335, 2.2111, 4.0186");
+                    values ("0.21005, 0.22686, 0.26676, 0.36440, 0.61899, 1.2976, 3.1095", \
+                        "0.21689, 0.23376, 0.27368, 0.37133, 0.62598, 1.3046, 3.1164", \
+                        "0.23410, 0.25093, 0.29093, 0.38868, 0.64324, 1.3218, 3.1337", \
+                        "0.27623, 0.29302, 0.33303, 0.43084, 0.68553, 1.3641, 3.1759", \
+                        "0.37642, 0.39315, 0.43317, 0.53123, 0.78608, 1.4647, 3.2766", \
+                        "0.60963, 0.62641, 0.66661, 0.76503, 1.0203, 1.6991, 3.5111", \
+                        "1.0995, 1.1181, 1.1612, 1.2626, 1.5185, 2.1976, 4.0093");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060933, 0.085543, 0.15163, 0.32889, 0.80293, 2.0689, 5.4495", \
-                        "0.060899, 0.085614, 0.15164, 0.32886, 0.80300, 2.0689, 5.4494", \
-                        "0.061170, 0.085617, 0.15165, 0.32898, 0.80301, 2.0690, 5.4495", \
-                        "0.060980, 0.085709, 0.15149, 0.32903, 0.80293, 2.0689, 5.4495", \
-                        "0.063578, 0.087688, 0.15251, 0.32905, 0.80302, 2.0690, 5.4494", \
-                        "0.067674, 0.091035, 0.15568, 0.33200, 0.80388, 2.0689, 5.4495", \
-                        "0.077809, 0.099766, 0.16081, 0.33430, 0.80793, 2.0707, 5.4495");
+                    values ("0.069612, 0.095132, 0.16320, 0.34664, 0.83673, 2.1457, 5.6410", \
+                        "0.069738, 0.094899, 0.16314, 0.34650, 0.83676, 2.1457, 5.6411", \
+                        "0.069685, 0.095185, 0.16323, 0.34650, 0.83667, 2.1456, 5.6412", \
+                        "0.069893, 0.095121, 0.16336, 0.34652, 0.83678, 2.1457, 5.6411", \
+                        "0.071982, 0.096922, 0.16407, 0.34675, 0.83679, 2.1456, 5.6412", \
+                        "0.075781, 0.099956, 0.16665, 0.34918, 0.83741, 2.1458, 5.6412", \
+                        "0.085022, 0.10769, 0.17117, 0.35096, 0.84038, 2.1471, 5.6410");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056012, 0.072983, 0.11817, 0.24153, 0.57961, 1.4884, 3.9159", \
-                        "0.055948, 0.073003, 0.11815, 0.24152, 0.57961, 1.4883, 3.9158", \
-                        "0.055920, 0.072954, 0.11815, 0.24142, 0.57953, 1.4884, 3.9159", \
-                        "0.056041, 0.073032, 0.11821, 0.24152, 0.57958, 1.4884, 3.9159", \
-                        "0.056182, 0.073200, 0.11831, 0.24156, 0.57962, 1.4883, 3.9159", \
-                        "0.056746, 0.073684, 0.11860, 0.24157, 0.57965, 1.4883, 3.9160", \
-                        "0.067643, 0.084107, 0.12768, 0.24657, 0.58031, 1.4885, 3.9160");
+                    values ("0.061231, 0.078279, 0.12366, 0.24762, 0.58735, 1.5003, 3.9388", \
+                        "0.061256, 0.078275, 0.12358, 0.24760, 0.58738, 1.5004, 3.9390", \
+                        "0.061308, 0.078352, 0.12354, 0.24764, 0.58730, 1.5003, 3.9390", \
+                        "0.061492, 0.078355, 0.12368, 0.24752, 0.58738, 1.5003, 3.9388", \
+                        "0.061608, 0.078520, 0.12376, 0.24765, 0.58743, 1.5004, 3.9389", \
+                        "0.062128, 0.079040, 0.12406, 0.24759, 0.58736, 1.5004, 3.9390", \
+                        "0.073146, 0.089540, 0.13309, 0.25292, 0.58835, 1.5004, 3.9390");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0029508, 0.0035821, 0.0052101, 0.0094984, 0.020947, 0.051457, 0.13140", \
-                        "0.0029325, 0.0035616, 0.0051924, 0.0094848, 0.020929, 0.051442, 0.13138", \
-                        "0.0028767, 0.0035029, 0.0051464, 0.0094477, 0.020882, 0.051402, 0.13136", \
-                        "0.0027595, 0.0033905, 0.0050294, 0.0093524, 0.020815, 0.051330, 0.13130", \
-                        "0.0026166, 0.0032463, 0.0048936, 0.0092272, 0.020699, 0.051233, 0.13127", \
-                        "0.0024845, 0.0031100, 0.0047551, 0.0090933, 0.020580, 0.051133, 0.13135", \
-                        "0.0023811, 0.0030043, 0.0046440, 0.0089837, 0.020480, 0.051073, 0.13168");
+                    values ("0.0028331, 0.0034546, 0.0050717, 0.0093611, 0.020805, 0.051287, 0.13062", \
+                        "0.0028087, 0.0034325, 0.0050541, 0.0093453, 0.020789, 0.051270, 0.13061", \
+                        "0.0027511, 0.0033763, 0.0050067, 0.0093068, 0.020754, 0.051236, 0.13059", \
+                        "0.0026530, 0.0032776, 0.0049176, 0.0092318, 0.020688, 0.051175, 0.13056", \
+                        "0.0025342, 0.0031562, 0.0047976, 0.0091228, 0.020594, 0.051097, 0.13057", \
+                        "0.0024233, 0.0030455, 0.0046834, 0.0090104, 0.020495, 0.051029, 0.13073", \
+                        "0.0023442, 0.0029620, 0.0045946, 0.0089232, 0.020414, 0.050991, 0.13120");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0059027, 0.0053547, 0.0038191, -0.00042596, -0.011862, -0.042436, -0.12408", \
-                        "0.0058316, 0.0052839, 0.0037498, -0.00048830, -0.011921, -0.042504, -0.12415", \
-                        "0.0057284, 0.0051820, 0.0036434, -0.00060208, -0.012038, -0.042618, -0.12425", \
-                        "0.0056191, 0.0050710, 0.0035350, -0.00069970, -0.012135, -0.042710, -0.12436", \
-                        "0.0055207, 0.0049632, 0.0034253, -0.00080204, -0.012223, -0.042790, -0.12444", \
-                        "0.0054061, 0.0048436, 0.0033009, -0.00090842, -0.012305, -0.042857, -0.12450", \
-                        "0.0053103, 0.0047429, 0.0031963, -0.0010120, -0.012386, -0.042918, -0.12454");
+                    values ("0.0055967, 0.0050338, 0.0034744, -0.00078672, -0.012231, -0.042805, -0.12445", \
+                        "0.0055474, 0.0049855, 0.0034278, -0.00083230, -0.012276, -0.042852, -0.12450", \
+                        "0.0054779, 0.0049160, 0.0033598, -0.00089800, -0.012342, -0.042918, -0.12456", \
+                        "0.0053999, 0.0048363, 0.0032815, -0.00097221, -0.012412, -0.042988, -0.12463", \
+                        "0.0053203, 0.0047543, 0.0031997, -0.0010428, -0.012473, -0.043044, -0.12469", \
+                        "0.0052300, 0.0046599, 0.0031065, -0.0011216, -0.012530, -0.043086, -0.12473", \
+                        "0.0051527, 0.0045796, 0.0030229, -0.0011989, -0.012588, -0.043129, -0.12476");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12424, 0.14366, 0.19328, 0.32354, 0.67047, 1.5968, 4.0705", \
-                        "0.12981, 0.14925, 0.19897, 0.32925, 0.67612, 1.6024, 4.0760", \
-                        "0.14221, 0.16175, 0.21171, 0.34222, 0.68914, 1.6154, 4.0889", \
-                        "0.17115, 0.19071, 0.24090, 0.37192, 0.71912, 1.6454, 4.1189", \
-                        "0.22506, 0.24506, 0.29563, 0.42701, 0.77468, 1.7011, 4.1747", \
-                        "0.30338, 0.32388, 0.37539, 0.50855, 0.85695, 1.7836, 4.2573", \
-                        "0.40658, 0.42880, 0.48173, 0.61482, 0.96498, 1.8931, 4.3667");
+                    values ("0.12579, 0.14556, 0.19654, 0.33100, 0.68958, 1.6472, 4.2044", \
+                        "0.13127, 0.15105, 0.20220, 0.33676, 0.69529, 1.6529, 4.2101", \
+                        "0.14370, 0.16361, 0.21496, 0.34975, 0.70839, 1.6659, 4.2231", \
+                        "0.17228, 0.19223, 0.24383, 0.37905, 0.73797, 1.6955, 4.2528", \
+                        "0.22401, 0.24433, 0.29621, 0.43174, 0.79100, 1.7488, 4.3060", \
+                        "0.29917, 0.31981, 0.37243, 0.50931, 0.86917, 1.8271, 4.3844", \
+                        "0.39636, 0.41849, 0.47224, 0.60916, 0.97037, 1.9294, 4.4866");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21807, 0.23563, 0.27644, 0.37459, 0.62884, 1.3059, 3.1135", \
-                        "0.22448, 0.24203, 0.28292, 0.38108, 0.63535, 1.3124, 3.1199", \
-                        "0.24097, 0.25853, 0.29940, 0.39763, 0.65189, 1.3289, 3.1364", \
-                        "0.28242, 0.29995, 0.34081, 0.43911, 0.69339, 1.3704, 3.1779", \
-                        "0.38233, 0.39972, 0.44057, 0.53907, 0.79361, 1.4707, 3.2783", \
-                        "0.61607, 0.63344, 0.67433, 0.77318, 1.0281, 1.7055, 3.5132", \
-                        "1.1128, 1.1323, 1.1761, 1.2780, 1.5335, 2.2111, 4.0186");
+                    values ("0.21005, 0.22686, 0.26676, 0.36440, 0.61899, 1.2976, 3.1095", \
+                        "0.21689, 0.23376, 0.27368, 0.37133, 0.62598, 1.3046, 3.1164", \
+                        "0.23410, 0.25093, 0.29093, 0.38868, 0.64324, 1.3218, 3.1337", \
+                        "0.27623, 0.29302, 0.33303, 0.43084, 0.68553, 1.3641, 3.1759", \
+                        "0.37642, 0.39315, 0.43317, 0.53123, 0.78608, 1.4647, 3.2766", \
+                        "0.60963, 0.62641, 0.66661, 0.76503, 1.0203, 1.6991, 3.5111", \
+                        "1.0995, 1.1181, 1.1612, 1.2626, 1.5185, 2.1976, 4.0093");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060933, 0.085543, 0.15163, 0.32889, 0.80293, 2.0689, 5.4495", \
-                        "0.060899, 0.085614, 0.15164, 0.32886, 0.80300, 2.0689, 5.4494", \
-                        "0.061170, 0.085617, 0.15165, 0.32898, 0.80301, 2.0690, 5.4495", \
-                        "0.060980, 0.085709, 0.15149, 0.32903, 0.80293, 2.0689, 5.4495", \
-                        "0.063578, 0.087688, 0.15251, 0.32905, 0.80302, 2.0690, 5.4494", \
-                        "0.067674, 0.091035, 0.15568, 0.33200, 0.80388, 2.0689, 5.4495", \
-                        "0.077809, 0.099766, 0.16081, 0.33430, 0.80793, 2.0707, 5.4495");
+                    values ("0.069612, 0.095132, 0.16320, 0.34664, 0.83673, 2.1457, 5.6410", \
+                        "0.069738, 0.094899, 0.16314, 0.34650, 0.83676, 2.1457, 5.6411", \
+                        "0.069685, 0.095185, 0.16323, 0.34650, 0.83667, 2.1456, 5.6412", \
+                        "0.069893, 0.095121, 0.16336, 0.34652, 0.83678, 2.1457, 5.6411", \
+                        "0.071982, 0.096922, 0.16407, 0.34675, 0.83679, 2.1456, 5.6412", \
+                        "0.075781, 0.099956, 0.16665, 0.34918, 0.83741, 2.1458, 5.6412", \
+                        "0.085022, 0.10769, 0.17117, 0.35096, 0.84038, 2.1471, 5.6410");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056012, 0.072983, 0.11817, 0.24153, 0.57961, 1.4884, 3.9159", \
-                        "0.055948, 0.073003, 0.11815, 0.24152, 0.57961, 1.4883, 3.9158", \
-                        "0.055920, 0.072954, 0.11815, 0.24142, 0.57953, 1.4884, 3.9159", \
-                        "0.056041, 0.073032, 0.11821, 0.24152, 0.57958, 1.4884, 3.9159", \
-                        "0.056182, 0.073200, 0.11831, 0.24156, 0.57962, 1.4883, 3.9159", \
-                        "0.056746, 0.073684, 0.11860, 0.24157, 0.57965, 1.4883, 3.9160", \
-                        "0.067643, 0.084107, 0.12768, 0.24657, 0.58031, 1.4885, 3.9160");
+                    values ("0.061231, 0.078279, 0.12366, 0.24762, 0.58735, 1.5003, 3.9388", \
+                        "0.061256, 0.078275, 0.12358, 0.24760, 0.58738, 1.5004, 3.9390", \
+                        "0.061308, 0.078352, 0.12354, 0.24764, 0.58730, 1.5003, 3.9390", \
+                        "0.061492, 0.078355, 0.12368, 0.24752, 0.58738, 1.5003, 3.9388", \
+                        "0.061608, 0.078520, 0.12376, 0.24765, 0.58743, 1.5004, 3.9389", \
+                        "0.062128, 0.079040, 0.12406, 0.24759, 0.58736, 1.5004, 3.9390", \
+                        "0.073146, 0.089540, 0.13309, 0.25292, 0.58835, 1.5004, 3.9390");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020187;
-            rise_capacitance : 0.0020197;
-            fall_capacitance : 0.0020177;
+            capacitance : 0.0019804;
+            rise_capacitance : 0.0019808;
+            fall_capacitance : 0.0019800;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.078652;
+            max_capacitance : 0.073304;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10186, 0.11449, 0.14584, 0.22639, 0.43964, 1.0085, 2.5275", \
-                        "0.10706, 0.11969, 0.15112, 0.23168, 0.44489, 1.0138, 2.5327", \
-                        "0.11925, 0.13184, 0.16331, 0.24404, 0.45730, 1.0262, 2.5451", \
-                        "0.14796, 0.16055, 0.19198, 0.27299, 0.48656, 1.0555, 2.5745", \
-                        "0.20193, 0.21499, 0.24724, 0.32850, 0.54235, 1.1115, 2.6305", \
-                        "0.28136, 0.29558, 0.32891, 0.41122, 0.62634, 1.1955, 2.7146", \
-                        "0.38514, 0.40250, 0.43955, 0.52349, 0.73862, 1.3097, 2.8285");
+                    values ("0.10163, 0.11458, 0.14704, 0.23099, 0.45374, 1.0482, 2.6356", \
+                        "0.10691, 0.11983, 0.15238, 0.23639, 0.45910, 1.0536, 2.6409", \
+                        "0.11920, 0.13209, 0.16464, 0.24884, 0.47163, 1.0661, 2.6534", \
+                        "0.14783, 0.16068, 0.19334, 0.27775, 0.50084, 1.0954, 2.6828", \
+                        "0.19999, 0.21330, 0.24648, 0.33111, 0.55445, 1.1492, 2.7366", \
+                        "0.27653, 0.29073, 0.32488, 0.41038, 0.63465, 1.2294, 2.8170", \
+                        "0.37513, 0.39197, 0.42937, 0.51633, 0.74073, 1.3368, 2.9242");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13477, 0.14699, 0.17537, 0.24340, 0.41936, 0.88775, 2.1381", \
-                        "0.14110, 0.15335, 0.18174, 0.24980, 0.42577, 0.89415, 2.1445", \
-                        "0.15666, 0.16888, 0.19730, 0.26542, 0.44137, 0.90974, 2.1601", \
-                        "0.19428, 0.20644, 0.23483, 0.30306, 0.47919, 0.94761, 2.1979", \
-                        "0.28299, 0.29512, 0.32355, 0.39206, 0.56854, 1.0372, 2.2876", \
-                        "0.46338, 0.47672, 0.50708, 0.57742, 0.75428, 1.2231, 2.4736", \
-                        "0.78622, 0.80249, 0.83702, 0.91136, 1.0909, 1.5610, 2.8112");
+                    values ("0.13174, 0.14355, 0.17140, 0.23921, 0.41554, 0.88529, 2.1395", \
+                        "0.13828, 0.15010, 0.17799, 0.24581, 0.42214, 0.89188, 2.1461", \
+                        "0.15414, 0.16595, 0.19384, 0.26172, 0.43811, 0.90783, 2.1620", \
+                        "0.19196, 0.20373, 0.23169, 0.29967, 0.47617, 0.94597, 2.2002", \
+                        "0.28051, 0.29226, 0.32032, 0.38864, 0.56542, 1.0354, 2.2896", \
+                        "0.45761, 0.47052, 0.50039, 0.57061, 0.74775, 1.2179, 2.4722", \
+                        "0.77435, 0.78967, 0.82329, 0.89710, 1.0769, 1.5483, 2.8023");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.040366, 0.055293, 0.095853, 0.20667, 0.50358, 1.2966, 3.4144", \
-                        "0.040381, 0.055171, 0.095963, 0.20667, 0.50343, 1.2966, 3.4143", \
-                        "0.040408, 0.055322, 0.096009, 0.20667, 0.50352, 1.2965, 3.4143", \
-                        "0.040520, 0.055469, 0.096087, 0.20659, 0.50341, 1.2965, 3.4144", \
-                        "0.043578, 0.058086, 0.097697, 0.20697, 0.50363, 1.2967, 3.4144", \
-                        "0.050088, 0.063760, 0.10159, 0.20975, 0.50521, 1.2967, 3.4145", \
-                        "0.066312, 0.078477, 0.11215, 0.21401, 0.50750, 1.2992, 3.4144");
+                    values ("0.046122, 0.061934, 0.10465, 0.22064, 0.53153, 1.3623, 3.5808", \
+                        "0.046247, 0.061838, 0.10468, 0.22058, 0.53157, 1.3624, 3.5810", \
+                        "0.046300, 0.061975, 0.10455, 0.22063, 0.53159, 1.3623, 3.5810", \
+                        "0.046443, 0.062074, 0.10466, 0.22063, 0.53154, 1.3623, 3.5809", \
+                        "0.049029, 0.064343, 0.10615, 0.22097, 0.53162, 1.3623, 3.5808", \
+                        "0.054996, 0.069314, 0.10932, 0.22305, 0.53282, 1.3624, 3.5809", \
+                        "0.070318, 0.082771, 0.11894, 0.22663, 0.53426, 1.3641, 3.5809");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037512, 0.049216, 0.080426, 0.16557, 0.39898, 1.0263, 2.7015", \
-                        "0.037506, 0.049242, 0.080429, 0.16557, 0.39888, 1.0263, 2.7017", \
-                        "0.037487, 0.049206, 0.080401, 0.16556, 0.39890, 1.0263, 2.7018", \
-                        "0.037553, 0.049330, 0.080501, 0.16559, 0.39894, 1.0264, 2.7017", \
-                        "0.038041, 0.049763, 0.080708, 0.16560, 0.39900, 1.0263, 2.7017", \
-                        "0.044629, 0.056087, 0.086281, 0.16853, 0.39926, 1.0264, 2.7017", \
-                        "0.060357, 0.071178, 0.099210, 0.17772, 0.40483, 1.0282, 2.7015");
+                    values ("0.041612, 0.053436, 0.084790, 0.17055, 0.40554, 1.0373, 2.7247", \
+                        "0.041603, 0.053365, 0.084788, 0.17050, 0.40561, 1.0374, 2.7248", \
+                        "0.041624, 0.053374, 0.084774, 0.17057, 0.40556, 1.0373, 2.7247", \
+                        "0.041674, 0.053420, 0.084801, 0.17052, 0.40564, 1.0375, 2.7246", \
+                        "0.042056, 0.053802, 0.085012, 0.17068, 0.40568, 1.0374, 2.7249", \
+                        "0.048574, 0.060037, 0.090447, 0.17361, 0.40601, 1.0373, 2.7246", \
+                        "0.063726, 0.074271, 0.10260, 0.18201, 0.41126, 1.0392, 2.7250");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0041886, 0.0050659, 0.0073127, 0.013181, 0.028776, 0.070392, 0.18146", \
-                        "0.0041243, 0.0049917, 0.0072532, 0.013111, 0.028715, 0.070332, 0.18141", \
-                        "0.0039998, 0.0048659, 0.0071275, 0.013002, 0.028619, 0.070213, 0.18129", \
-                        "0.0037945, 0.0046628, 0.0069206, 0.012828, 0.028441, 0.070067, 0.18115", \
-                        "0.0035899, 0.0044489, 0.0067060, 0.012622, 0.028267, 0.069909, 0.18098", \
-                        "0.0034549, 0.0043100, 0.0065514, 0.012470, 0.028127, 0.069792, 0.18089", \
-                        "0.0034184, 0.0042640, 0.0064980, 0.012408, 0.028071, 0.069761, 0.18089");
+                    values ("0.0040595, 0.0049241, 0.0071590, 0.013018, 0.028608, 0.070221, 0.18122", \
+                        "0.0040011, 0.0048656, 0.0071045, 0.012966, 0.028557, 0.070169, 0.18117", \
+                        "0.0038893, 0.0047498, 0.0069921, 0.012866, 0.028463, 0.070076, 0.18108", \
+                        "0.0037146, 0.0045709, 0.0068162, 0.012708, 0.028324, 0.069944, 0.18095", \
+                        "0.0035420, 0.0043942, 0.0066370, 0.012539, 0.028175, 0.069814, 0.18083", \
+                        "0.0034332, 0.0042798, 0.0065158, 0.012420, 0.028069, 0.069724, 0.18077", \
+                        "0.0034179, 0.0042562, 0.0064849, 0.012382, 0.028037, 0.069712, 0.18081");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0077745, 0.0070358, 0.0049583, -0.00080227, -0.016358, -0.057966, -0.16909", \
-                        "0.0076888, 0.0069527, 0.0048770, -0.00088202, -0.016439, -0.058072, -0.16917", \
-                        "0.0075630, 0.0068310, 0.0047514, -0.0010024, -0.016542, -0.058168, -0.16930", \
-                        "0.0074158, 0.0066721, 0.0045938, -0.0011525, -0.016695, -0.058287, -0.16944", \
-                        "0.0072386, 0.0064840, 0.0044047, -0.0013125, -0.016819, -0.058396, -0.16952", \
-                        "0.0071076, 0.0063402, 0.0042511, -0.0014594, -0.016929, -0.058480, -0.16958", \
-                        "0.0070616, 0.0062818, 0.0041754, -0.0015421, -0.016992, -0.058511, -0.16958");
+                    values ("0.0073794, 0.0066198, 0.0045055, -0.0012855, -0.016855, -0.058468, -0.16960", \
+                        "0.0073195, 0.0065607, 0.0044495, -0.0013398, -0.016911, -0.058524, -0.16965", \
+                        "0.0072314, 0.0064716, 0.0043622, -0.0014217, -0.016990, -0.058604, -0.16973", \
+                        "0.0071180, 0.0063537, 0.0042466, -0.0015233, -0.017080, -0.058688, -0.16981", \
+                        "0.0069817, 0.0062122, 0.0041093, -0.0016365, -0.017164, -0.058756, -0.16987", \
+                        "0.0068788, 0.0061032, 0.0039942, -0.0017402, -0.017236, -0.058802, -0.16991", \
+                        "0.0068518, 0.0060662, 0.0039478, -0.0017886, -0.017266, -0.058806, -0.16989");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10186, 0.11449, 0.14584, 0.22639, 0.43964, 1.0085, 2.5275", \
-                        "0.10706, 0.11969, 0.15112, 0.23168, 0.44489, 1.0138, 2.5327", \
-                        "0.11925, 0.13184, 0.16331, 0.24404, 0.45730, 1.0262, 2.5451", \
-                        "0.14796, 0.16055, 0.19198, 0.27299, 0.48656, 1.0555, 2.5745", \
-                        "0.20193, 0.21499, 0.24724, 0.32850, 0.54235, 1.1115, 2.6305", \
-                        "0.28136, 0.29558, 0.32891, 0.41122, 0.62634, 1.1955, 2.7146", \
-                        "0.38514, 0.40250, 0.43955, 0.52349, 0.73862, 1.3097, 2.8285");
+                    values ("0.10163, 0.11458, 0.14704, 0.23099, 0.45374, 1.0482, 2.6356", \
+                        "0.10691, 0.11983, 0.15238, 0.23639, 0.45910, 1.0536, 2.6409", \
+                        "0.11920, 0.13209, 0.16464, 0.24884, 0.47163, 1.0661, 2.6534", \
+                        "0.14783, 0.16068, 0.19334, 0.27775, 0.50084, 1.0954, 2.6828", \
+                        "0.19999, 0.21330, 0.24648, 0.33111, 0.55445, 1.1492, 2.7366", \
+                        "0.27653, 0.29073, 0.32488, 0.41038, 0.63465, 1.2294, 2.8170", \
+                        "0.37513, 0.39197, 0.42937, 0.51633, 0.74073, 1.3368, 2.9242");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13477, 0.14699, 0.17537, 0.24340, 0.41936, 0.88775, 2.1381", \
-                        "0.14110, 0.15335, 0.18174, 0.24980, 0.42577, 0.89415, 2.1445", \
-                        "0.15666, 0.16888, 0.19730, 0.26542, 0.44137, 0.90974, 2.1601", \
-                        "0.19428, 0.20644, 0.23483, 0.30306, 0.47919, 0.94761, 2.1979", \
-                        "0.28299, 0.29512, 0.32355, 0.39206, 0.56854, 1.0372, 2.2876", \
-                        "0.46338, 0.47672, 0.50708, 0.57742, 0.75428, 1.2231, 2.4736", \
-                        "0.78622, 0.80249, 0.83702, 0.91136, 1.0909, 1.5610, 2.8112");
+                    values ("0.13174, 0.14355, 0.17140, 0.23921, 0.41554, 0.88529, 2.1395", \
+                        "0.13828, 0.15010, 0.17799, 0.24581, 0.42214, 0.89188, 2.1461", \
+                        "0.15414, 0.16595, 0.19384, 0.26172, 0.43811, 0.90783, 2.1620", \
+                        "0.19196, 0.20373, 0.23169, 0.29967, 0.47617, 0.94597, 2.2002", \
+                        "0.28051, 0.29226, 0.32032, 0.38864, 0.56542, 1.0354, 2.2896", \
+                        "0.45761, 0.47052, 0.50039, 0.57061, 0.74775, 1.2179, 2.4722", \
+                        "0.77435, 0.78967, 0.82329, 0.89710, 1.0769, 1.5483, 2.8023");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.040366, 0.055293, 0.095853, 0.20667, 0.50358, 1.2966, 3.4144", \
-                        "0.040381, 0.055171, 0.095963, 0.20667, 0.50343, 1.2966, 3.4143", \
-                        "0.040408, 0.055322, 0.096009, 0.20667, 0.50352, 1.2965, 3.4143", \
-                        "0.040520, 0.055469, 0.096087, 0.20659, 0.50341, 1.2965, 3.4144", \
-                        "0.043578, 0.058086, 0.097697, 0.20697, 0.50363, 1.2967, 3.4144", \
-                        "0.050088, 0.063760, 0.10159, 0.20975, 0.50521, 1.2967, 3.4145", \
-                        "0.066312, 0.078477, 0.11215, 0.21401, 0.50750, 1.2992, 3.4144");
+                    values ("0.046122, 0.061934, 0.10465, 0.22064, 0.53153, 1.3623, 3.5808", \
+                        "0.046247, 0.061838, 0.10468, 0.22058, 0.53157, 1.3624, 3.5810", \
+                        "0.046300, 0.061975, 0.10455, 0.22063, 0.53159, 1.3623, 3.5810", \
+                        "0.046443, 0.062074, 0.10466, 0.22063, 0.53154, 1.3623, 3.5809", \
+                        "0.049029, 0.064343, 0.10615, 0.22097, 0.53162, 1.3623, 3.5808", \
+                        "0.054996, 0.069314, 0.10932, 0.22305, 0.53282, 1.3624, 3.5809", \
+                        "0.070318, 0.082771, 0.11894, 0.22663, 0.53426, 1.3641, 3.5809");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037512, 0.049216, 0.080426, 0.16557, 0.39898, 1.0263, 2.7015", \
-                        "0.037506, 0.049242, 0.080429, 0.16557, 0.39888, 1.0263, 2.7017", \
-                        "0.037487, 0.049206, 0.080401, 0.16556, 0.39890, 1.0263, 2.7018", \
-                        "0.037553, 0.049330, 0.080501, 0.16559, 0.39894, 1.0264, 2.7017", \
-                        "0.038041, 0.049763, 0.080708, 0.16560, 0.39900, 1.0263, 2.7017", \
-                        "0.044629, 0.056087, 0.086281, 0.16853, 0.39926, 1.0264, 2.7017", \
-                        "0.060357, 0.071178, 0.099210, 0.17772, 0.40483, 1.0282, 2.7015");
+                    values ("0.041612, 0.053436, 0.084790, 0.17055, 0.40554, 1.0373, 2.7247", \
+                        "0.041603, 0.053365, 0.084788, 0.17050, 0.40561, 1.0374, 2.7248", \
+                        "0.041624, 0.053374, 0.084774, 0.17057, 0.40556, 1.0373, 2.7247", \
+                        "0.041674, 0.053420, 0.084801, 0.17052, 0.40564, 1.0375, 2.7246", \
+                        "0.042056, 0.053802, 0.085012, 0.17068, 0.40568, 1.0374, 2.7249", \
+                        "0.048574, 0.060037, 0.090447, 0.17361, 0.40601, 1.0373, 2.7246", \
+                        "0.063726, 0.074271, 0.10260, 0.18201, 0.41126, 1.0392, 2.7250");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021434;
-            rise_capacitance : 0.0021408;
-            fall_capacitance : 0.0021460;
+            capacitance : 0.0020902;
+            rise_capacitance : 0.0020903;
+            fall_capacitance : 0.0020901;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.10693;
+            max_capacitance : 0.098667;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092731, 0.10252, 0.12611, 0.18521, 0.34045, 0.75404, 1.8581", \
-                        "0.097533, 0.10731, 0.13092, 0.19001, 0.34525, 0.75880, 1.8630", \
-                        "0.10930, 0.11905, 0.14263, 0.20178, 0.35708, 0.77065, 1.8747", \
-                        "0.13789, 0.14760, 0.17115, 0.23042, 0.38590, 0.79966, 1.9038", \
-                        "0.19263, 0.20298, 0.22730, 0.28704, 0.44268, 0.85659, 1.9608", \
-                        "0.27428, 0.28635, 0.31268, 0.37353, 0.53020, 0.94424, 2.0484", \
-                        "0.38655, 0.40276, 0.43491, 0.49961, 0.65639, 1.0713, 2.1758");
+                    values ("0.091677, 0.10168, 0.12618, 0.18819, 0.35158, 0.78714, 1.9499", \
+                        "0.096608, 0.10663, 0.13114, 0.19316, 0.35658, 0.79213, 1.9550", \
+                        "0.10861, 0.11855, 0.14306, 0.20516, 0.36860, 0.80421, 1.9671", \
+                        "0.13721, 0.14713, 0.17163, 0.23385, 0.39749, 0.83323, 1.9962", \
+                        "0.19047, 0.20089, 0.22599, 0.28862, 0.45245, 0.88830, 2.0513", \
+                        "0.26965, 0.28150, 0.30830, 0.37184, 0.53647, 0.97242, 2.1355", \
+                        "0.37790, 0.39360, 0.42544, 0.49232, 0.65715, 1.0939, 2.2572");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097966, 0.10772, 0.13032, 0.18448, 0.32444, 0.69672, 1.6905", \
-                        "0.10361, 0.11335, 0.13599, 0.19014, 0.33012, 0.70241, 1.6962", \
-                        "0.11718, 0.12687, 0.14953, 0.20376, 0.34377, 0.71608, 1.7099", \
-                        "0.14956, 0.15921, 0.18183, 0.23624, 0.37649, 0.74893, 1.7427", \
-                        "0.21662, 0.22685, 0.25038, 0.30532, 0.44587, 0.81850, 1.8124", \
-                        "0.32350, 0.33525, 0.36104, 0.41858, 0.56102, 0.93377, 1.9277", \
-                        "0.48187, 0.49734, 0.52873, 0.59126, 0.73501, 1.1096, 2.1039");
+                    values ("0.096712, 0.10614, 0.12841, 0.18242, 0.32273, 0.69626, 1.6936", \
+                        "0.10243, 0.11188, 0.13416, 0.18823, 0.32853, 0.70210, 1.6994", \
+                        "0.11614, 0.12557, 0.14789, 0.20200, 0.34238, 0.71595, 1.7132", \
+                        "0.14864, 0.15803, 0.18038, 0.23472, 0.37528, 0.74894, 1.7463", \
+                        "0.21444, 0.22440, 0.24768, 0.30256, 0.44341, 0.81722, 1.8146", \
+                        "0.31859, 0.32981, 0.35506, 0.41236, 0.55508, 0.92898, 1.9265", \
+                        "0.47303, 0.48741, 0.51751, 0.57933, 0.72318, 1.0989, 2.0968");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031986, 0.042717, 0.072133, 0.15334, 0.37263, 0.95899, 2.5249", \
-                        "0.031994, 0.042640, 0.072127, 0.15325, 0.37248, 0.95874, 2.5249", \
-                        "0.031985, 0.042727, 0.072157, 0.15326, 0.37240, 0.95885, 2.5248", \
-                        "0.032225, 0.042843, 0.072150, 0.15329, 0.37262, 0.95882, 2.5249", \
-                        "0.035994, 0.046162, 0.074545, 0.15408, 0.37271, 0.95899, 2.5249", \
-                        "0.045004, 0.054421, 0.080357, 0.15705, 0.37424, 0.95920, 2.5248", \
-                        "0.064045, 0.073212, 0.096010, 0.16474, 0.37646, 0.96132, 2.5255");
+                    values ("0.036287, 0.047825, 0.079166, 0.16531, 0.39743, 1.0185, 2.6767", \
+                        "0.036310, 0.047843, 0.079112, 0.16517, 0.39739, 1.0185, 2.6767", \
+                        "0.036369, 0.047880, 0.079170, 0.16533, 0.39755, 1.0184, 2.6767", \
+                        "0.036647, 0.048005, 0.079313, 0.16526, 0.39758, 1.0183, 2.6764", \
+                        "0.040024, 0.050877, 0.081190, 0.16589, 0.39748, 1.0185, 2.6765", \
+                        "0.048446, 0.058077, 0.086188, 0.16830, 0.39863, 1.0186, 2.6765", \
+                        "0.066367, 0.075572, 0.10005, 0.17482, 0.40066, 1.0203, 2.6770");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029157, 0.038464, 0.063222, 0.13094, 0.31641, 0.81492, 2.1461", \
-                        "0.029143, 0.038483, 0.063237, 0.13089, 0.31644, 0.81488, 2.1461", \
-                        "0.029154, 0.038536, 0.063225, 0.13088, 0.31641, 0.81498, 2.1461", \
-                        "0.029392, 0.038673, 0.063380, 0.13090, 0.31635, 0.81485, 2.1462", \
-                        "0.032684, 0.041858, 0.065693, 0.13174, 0.31647, 0.81496, 2.1461", \
-                        "0.041377, 0.050152, 0.072985, 0.13711, 0.31895, 0.81515, 2.1459", \
-                        "0.059194, 0.068274, 0.089591, 0.14769, 0.32315, 0.81840, 2.1471");
+                    values ("0.032570, 0.041920, 0.067027, 0.13531, 0.32262, 0.82576, 2.1695", \
+                        "0.032582, 0.041939, 0.067012, 0.13541, 0.32261, 0.82575, 2.1695", \
+                        "0.032587, 0.041982, 0.067027, 0.13538, 0.32261, 0.82561, 2.1696", \
+                        "0.032638, 0.042094, 0.067086, 0.13539, 0.32263, 0.82579, 2.1694", \
+                        "0.036010, 0.045209, 0.069448, 0.13621, 0.32268, 0.82588, 2.1696", \
+                        "0.044152, 0.052992, 0.076182, 0.14130, 0.32515, 0.82595, 2.1693", \
+                        "0.061618, 0.070278, 0.091480, 0.15088, 0.32875, 0.82915, 2.1706");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0055626, 0.0067131, 0.0096856, 0.017395, 0.037785, 0.092152, 0.23729", \
-                        "0.0054272, 0.0065800, 0.0095555, 0.017248, 0.037658, 0.092022, 0.23717", \
-                        "0.0052271, 0.0063673, 0.0093362, 0.017058, 0.037443, 0.091811, 0.23697", \
-                        "0.0049588, 0.0060948, 0.0090471, 0.016787, 0.037217, 0.091605, 0.23675", \
-                        "0.0047607, 0.0058791, 0.0088315, 0.016580, 0.037031, 0.091461, 0.23662", \
-                        "0.0047852, 0.0058881, 0.0088142, 0.016548, 0.037012, 0.091470, 0.23667", \
-                        "0.0052092, 0.0062949, 0.0091931, 0.016907, 0.037379, 0.091841, 0.23706");
+                    values ("0.0054308, 0.0065722, 0.0095235, 0.017213, 0.037593, 0.091956, 0.23709", \
+                        "0.0053166, 0.0064572, 0.0094104, 0.017104, 0.037485, 0.091848, 0.23698", \
+                        "0.0051398, 0.0062725, 0.0092212, 0.016925, 0.037316, 0.091681, 0.23682", \
+                        "0.0049087, 0.0060309, 0.0089792, 0.016699, 0.037117, 0.091497, 0.23664", \
+                        "0.0047604, 0.0058710, 0.0088074, 0.016533, 0.036976, 0.091382, 0.23654", \
+                        "0.0048031, 0.0059014, 0.0088194, 0.016540, 0.036987, 0.091427, 0.23661", \
+                        "0.0052456, 0.0063278, 0.0092202, 0.016920, 0.037371, 0.091824, 0.23703");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0099112, 0.0089555, 0.0062518, -0.0012448, -0.021558, -0.075895, -0.22102", \
-                        "0.0097997, 0.0088492, 0.0061510, -0.0013578, -0.021672, -0.075993, -0.22119", \
-                        "0.0096487, 0.0086599, 0.0059856, -0.0015065, -0.021807, -0.076111, -0.22128", \
-                        "0.0094383, 0.0084566, 0.0057537, -0.0017113, -0.021970, -0.076273, -0.22142", \
-                        "0.0092553, 0.0082573, 0.0055425, -0.0018985, -0.022105, -0.076367, -0.22149", \
-                        "0.0092535, 0.0082373, 0.0054995, -0.0019501, -0.022120, -0.076352, -0.22143", \
-                        "0.0096308, 0.0085959, 0.0058160, -0.0016636, -0.021825, -0.076018, -0.22107");
+                    values ("0.0094131, 0.0084230, 0.0056700, -0.0018833, -0.022211, -0.076558, -0.22170", \
+                        "0.0093382, 0.0083491, 0.0055993, -0.0019501, -0.022278, -0.076626, -0.22177", \
+                        "0.0092216, 0.0082289, 0.0054820, -0.0020563, -0.022376, -0.076722, -0.22186", \
+                        "0.0090573, 0.0080579, 0.0053163, -0.0021935, -0.022484, -0.076814, -0.22195", \
+                        "0.0089265, 0.0079167, 0.0051739, -0.0023087, -0.022558, -0.076856, -0.22198", \
+                        "0.0089586, 0.0079372, 0.0051720, -0.0023097, -0.022525, -0.076789, -0.22189", \
+                        "0.0093635, 0.0083169, 0.0055270, -0.0019753, -0.022181, -0.076419, -0.22150");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_125C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092731, 0.10252, 0.12611, 0.18521, 0.34045, 0.75404, 1.8581", \
-                        "0.097533, 0.10731, 0.13092, 0.19001, 0.34525, 0.75880, 1.8630", \
-                        "0.10930, 0.11905, 0.14263, 0.20178, 0.35708, 0.77065, 1.8747", \
-                        "0.13789, 0.14760, 0.17115, 0.23042, 0.38590, 0.79966, 1.9038", \
-                        "0.19263, 0.20298, 0.22730, 0.28704, 0.44268, 0.85659, 1.9608", \
-                        "0.27428, 0.28635, 0.31268, 0.37353, 0.53020, 0.94424, 2.0484", \
-                        "0.38655, 0.40276, 0.43491, 0.49961, 0.65639, 1.0713, 2.1758");
+                    values ("0.091677, 0.10168, 0.12618, 0.18819, 0.35158, 0.78714, 1.9499", \
+                        "0.096608, 0.10663, 0.13114, 0.19316, 0.35658, 0.79213, 1.9550", \
+                        "0.10861, 0.11855, 0.14306, 0.20516, 0.36860, 0.80421, 1.9671", \
+                        "0.13721, 0.14713, 0.17163, 0.23385, 0.39749, 0.83323, 1.9962", \
+                        "0.19047, 0.20089, 0.22599, 0.28862, 0.45245, 0.88830, 2.0513", \
+                        "0.26965, 0.28150, 0.30830, 0.37184, 0.53647, 0.97242, 2.1355", \
+                        "0.37790, 0.39360, 0.42544, 0.49232, 0.65715, 1.0939, 2.2572");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.097966, 0.10772, 0.13032, 0.18448, 0.32444, 0.69672, 1.6905", \
-                        "0.10361, 0.11335, 0.13599, 0.19014, 0.33012, 0.70241, 1.6962", \
-                        "0.11718, 0.12687, 0.14953, 0.20376, 0.34377, 0.71608, 1.7099", \
-                        "0.14956, 0.15921, 0.18183, 0.23624, 0.37649, 0.74893, 1.7427", \
-                        "0.21662, 0.22685, 0.25038, 0.30532, 0.44587, 0.81850, 1.8124", \
-                        "0.32350, 0.33525, 0.36104, 0.41858, 0.56102, 0.93377, 1.9277", \
-                        "0.48187, 0.49734, 0.52873, 0.59126, 0.73501, 1.1096, 2.1039");
+                    values ("0.096712, 0.10614, 0.12841, 0.18242, 0.32273, 0.69626, 1.6936", \
+                        "0.10243, 0.11188, 0.13416, 0.18823, 0.32853, 0.70210, 1.6994", \
+                        "0.11614, 0.12557, 0.14789, 0.20200, 0.34238, 0.71595, 1.7132", \
+                        "0.14864, 0.15803, 0.18038, 0.23472, 0.37528, 0.74894, 1.7463", \
+                        "0.21444, 0.22440, 0.24768, 0.30256, 0.44341, 0.81722, 1.8146", \
+                        "0.31859, 0.32981, 0.35506, 0.41236, 0.55508, 0.92898, 1.9265", \
+                        "0.47303, 0.48741, 0.51751, 0.57933, 0.72318, 1.0989, 2.0968");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031986, 0.042717, 0.072133, 0.15334, 0.37263, 0.95899, 2.5249", \
-                        "0.031994, 0.042640, 0.072127, 0.15325, 0.37248, 0.95874, 2.5249", \
-                        "0.031985, 0.042727, 0.072157, 0.15326, 0.37240, 0.95885, 2.5248", \
-                        "0.032225, 0.042843, 0.072150, 0.15329, 0.37262, 0.95882, 2.5249", \
-                        "0.035994, 0.046162, 0.074545, 0.15408, 0.37271, 0.95899, 2.5249", \
-                        "0.045004, 0.054421, 0.080357, 0.15705, 0.37424, 0.95920, 2.5248", \
-                        "0.064045, 0.073212, 0.096010, 0.16474, 0.37646, 0.96132, 2.5255");
+                    values ("0.036287, 0.047825, 0.079166, 0.16531, 0.39743, 1.0185, 2.6767", \
+                        "0.036310, 0.047843, 0.079112, 0.16517, 0.39739, 1.0185, 2.6767", \
+                        "0.036369, 0.047880, 0.079170, 0.16533, 0.39755, 1.0184, 2.6767", \
+                        "0.036647, 0.048005, 0.079313, 0.16526, 0.39758, 1.0183, 2.6764", \
+                        "0.040024, 0.050877, 0.081190, 0.16589, 0.39748, 1.0185, 2.6765", \
+                        "0.048446, 0.058077, 0.086188, 0.16830, 0.39863, 1.0186, 2.6765", \
+                        "0.066367, 0.075572, 0.10005, 0.17482, 0.40066, 1.0203, 2.6770");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029157, 0.038464, 0.063222, 0.13094, 0.31641, 0.81492, 2.1461", \
-                        "0.029143, 0.038483, 0.063237, 0.13089, 0.31644, 0.81488, 2.1461", \
-                        "0.029154, 0.038536, 0.063225, 0.13088, 0.31641, 0.81498, 2.1461", \
-                        "0.029392, 0.038673, 0.063380, 0.13090, 0.31635, 0.81485, 2.1462", \
-                        "0.032684, 0.041858, 0.065693, 0.13174, 0.31647, 0.81496, 2.1461", \
-                        "0.041377, 0.050152, 0.072985, 0.13711, 0.31895, 0.81515, 2.1459", \
-                        "0.059194, 0.068274, 0.089591, 0.14769, 0.32315, 0.81840, 2.1471");
+                    values ("0.032570, 0.041920, 0.067027, 0.13531, 0.32262, 0.82576, 2.1695", \
+                        "0.032582, 0.041939, 0.067012, 0.13541, 0.32261, 0.82575, 2.1695", \
+                        "0.032587, 0.041982, 0.067027, 0.13538, 0.32261, 0.82561, 2.1696", \
+                        "0.032638, 0.042094, 0.067086, 0.13539, 0.32263, 0.82579, 2.1694", \
+                        "0.036010, 0.045209, 0.069448, 0.13621, 0.32268, 0.82588, 2.1696", \
+                        "0.044152, 0.052992, 0.076182, 0.14130, 0.32515, 0.82595, 2.1693", \
+                        "0.061618, 0.070278, 0.091480, 0.15088, 0.32875, 0.82915, 2.1706");
                 }
             }
         }

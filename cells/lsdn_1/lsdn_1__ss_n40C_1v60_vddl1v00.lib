@@ -54,7 +54,7 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v00") {
         area : 40.038;
         cell_leakage_power : 0.0020305;
         leakage_power () {
-            value : 0.0020001;
+            value : 0.0020002;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0016411;
-            rise_capacitance : 0.0017284;
-            fall_capacitance : 0.0015539;
+            capacitance : 0.0016785;
+            rise_capacitance : 0.0017257;
+            fall_capacitance : 0.0016313;
             max_transition : 0.010000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("4.3518, 5.8623, 9.8677, 20.550, 49.087, 125.31, 328.85", \
-                        "4.3633, 5.8802, 9.8882, 20.567, 49.100, 125.32, 328.85", \
-                        "4.3668, 5.8953, 9.9174, 20.599, 49.125, 125.34, 328.87", \
-                        "4.3726, 5.9101, 9.9516, 20.650, 49.175, 125.38, 328.91", \
-                        "4.4057, 5.9449, 10.002, 20.726, 49.265, 125.46, 328.99", \
-                        "4.4839, 6.0222, 10.082, 20.826, 49.396, 125.60, 329.12", \
-                        "4.6430, 6.1780, 10.236, 20.989, 49.581, 125.81, 329.33");
+                    values ("4.6360, 6.1363, 10.133, 20.822, 49.403, 125.75, 329.64", \
+                        "4.6262, 6.1349, 10.141, 20.832, 49.412, 125.76, 329.65", \
+                        "4.6121, 6.1315, 10.152, 20.851, 49.431, 125.78, 329.66", \
+                        "4.6146, 6.1405, 10.176, 20.890, 49.471, 125.81, 329.70", \
+                        "4.6488, 6.1779, 10.223, 20.955, 49.547, 125.89, 329.77", \
+                        "4.7289, 6.2575, 10.308, 21.054, 49.665, 126.01, 329.89", \
+                        "4.8889, 6.4159, 10.465, 21.219, 49.847, 126.21, 330.09");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("12.733, 13.037, 13.589, 14.451, 15.716, 17.888, 23.179", \
-                        "12.583, 12.888, 13.441, 14.303, 15.568, 17.742, 23.033", \
-                        "12.402, 12.708, 13.261, 14.123, 15.388, 17.562, 22.853", \
-                        "12.281, 12.585, 13.137, 13.997, 15.262, 17.436, 22.728", \
-                        "12.282, 12.586, 13.136, 13.995, 15.258, 17.433, 22.724", \
-                        "12.476, 12.779, 13.331, 14.190, 15.452, 17.626, 22.917", \
-                        "13.072, 13.374, 13.924, 14.778, 16.042, 18.213, 23.510");
+                    values ("11.309, 11.576, 12.075, 12.869, 14.068, 16.212, 21.522", \
+                        "11.210, 11.477, 11.976, 12.771, 13.970, 16.114, 21.425", \
+                        "11.101, 11.368, 11.865, 12.659, 13.858, 16.003, 21.313", \
+                        "11.035, 11.301, 11.796, 12.589, 13.789, 15.933, 21.244", \
+                        "11.073, 11.337, 11.831, 12.624, 13.822, 15.966, 21.277", \
+                        "11.290, 11.555, 12.049, 12.844, 14.043, 16.187, 21.498", \
+                        "11.902, 12.166, 12.663, 13.452, 14.646, 16.796, 22.107");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("5.0897, 7.3550, 13.404, 29.558, 72.692, 187.88, 495.46", \
-                        "5.0897, 7.3551, 13.404, 29.558, 72.694, 187.88, 495.46", \
-                        "5.0897, 7.3551, 13.404, 29.558, 72.692, 187.88, 495.46", \
-                        "5.0896, 7.3550, 13.404, 29.558, 72.692, 187.88, 495.46", \
-                        "5.0897, 7.3550, 13.404, 29.558, 72.695, 187.88, 495.46", \
-                        "5.0896, 7.3550, 13.404, 29.558, 72.692, 187.88, 495.46", \
-                        "5.0898, 7.3550, 13.404, 29.558, 72.694, 187.88, 495.46");
+                    values ("5.6918, 7.9603, 14.018, 30.195, 73.391, 188.74, 496.77", \
+                        "5.6918, 7.9602, 14.018, 30.195, 73.390, 188.74, 496.77", \
+                        "5.6918, 7.9602, 14.018, 30.194, 73.391, 188.74, 496.77", \
+                        "5.6918, 7.9603, 14.018, 30.194, 73.389, 188.74, 496.77", \
+                        "5.6918, 7.9602, 14.018, 30.195, 73.391, 188.74, 496.77", \
+                        "5.6918, 7.9603, 14.018, 30.194, 73.389, 188.74, 496.77", \
+                        "5.6916, 7.9602, 14.018, 30.194, 73.392, 188.74, 496.77");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.7961, 1.9181, 2.1299, 2.4635, 3.1287, 5.3107, 12.554", \
-                        "1.7947, 1.9159, 2.1286, 2.4675, 3.1295, 5.3110, 12.554", \
-                        "1.7962, 1.9189, 2.1279, 2.4654, 3.1305, 5.3115, 12.554", \
-                        "1.7966, 1.9178, 2.1290, 2.4642, 3.1317, 5.3119, 12.554", \
-                        "1.7903, 1.9130, 2.1254, 2.4652, 3.1323, 5.3121, 12.554", \
-                        "1.7905, 1.9133, 2.1259, 2.4654, 3.1326, 5.3123, 12.554", \
-                        "1.7909, 1.9133, 2.1264, 2.4659, 3.1334, 5.3126, 12.554");
+                    values ("1.6220, 1.7261, 1.9137, 2.2334, 2.9130, 5.1806, 12.502", \
+                        "1.6222, 1.7262, 1.9142, 2.2344, 2.9135, 5.1800, 12.502", \
+                        "1.6223, 1.7262, 1.9153, 2.2355, 2.9138, 5.1807, 12.502", \
+                        "1.6224, 1.7268, 1.9161, 2.2365, 2.9146, 5.1807, 12.502", \
+                        "1.6227, 1.7270, 1.9169, 2.2365, 2.9146, 5.1808, 12.502", \
+                        "1.6229, 1.7275, 1.9172, 2.2370, 2.9149, 5.1811, 12.502", \
+                        "1.6236, 1.7281, 1.9169, 2.2376, 2.9155, 5.1818, 12.502");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0015531, 0.0018261, 0.0030883, 0.0060243, 0.013954, 0.035228, 0.090176", \
-                        "0.0015547, 0.0018355, 0.0031036, 0.0060631, 0.013999, 0.035228, 0.090229", \
-                        "0.0015330, 0.0018507, 0.0030494, 0.0059921, 0.014294, 0.035229, 0.090344", \
-                        "0.0015393, 0.0018736, 0.0030882, 0.0061598, 0.014007, 0.035232, 0.090585", \
-                        "0.0015252, 0.0019142, 0.0030807, 0.0060651, 0.014014, 0.034870, 0.091019", \
-                        "0.0015144, 0.0019339, 0.0030912, 0.0060591, 0.014016, 0.035342, 0.091573", \
-                        "0.0014952, 0.0019172, 0.0026879, 0.0060444, 0.011887, 0.035297, 0.091985");
+                    values ("0.0014467, 0.0016258, 0.0029695, 0.0059054, 0.013884, 0.035113, 0.089972", \
+                        "0.0014410, 0.0016308, 0.0029702, 0.0059108, 0.013884, 0.035114, 0.090026", \
+                        "0.0014311, 0.0016422, 0.0029689, 0.0059190, 0.013886, 0.035114, 0.090147", \
+                        "0.0014204, 0.0016716, 0.0029664, 0.0059312, 0.013879, 0.035115, 0.090398", \
+                        "0.0014090, 0.0017385, 0.0029604, 0.0059394, 0.013897, 0.035108, 0.090852", \
+                        "0.0013972, 0.0018109, 0.0029496, 0.0059362, 0.013892, 0.035121, 0.091433", \
+                        "0.0013835, 0.0018074, 0.0024670, 0.0059250, 0.011622, 0.035111, 0.091774");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0039871, 0.0035846, 0.0025444, -0.00040582, -0.0084200, -0.029609, -0.086325", \
-                        "0.0039576, 0.0035526, 0.0024587, -0.00048346, -0.0084738, -0.029686, -0.086175", \
-                        "0.0039888, 0.0035928, 0.0026325, -0.00073020, -0.0085808, -0.029769, -0.086477", \
-                        "0.0038173, 0.0035252, 0.0022576, -0.00091114, -0.0086103, -0.029815, -0.086598", \
-                        "0.0035436, 0.0031496, 0.0020598, -0.00078968, -0.0086231, -0.029890, -0.086623", \
-                        "0.0036461, 0.0032506, 0.0021864, -0.00074246, -0.0086827, -0.029918, -0.086627", \
-                        "0.0037108, 0.0033037, 0.0022095, -0.00075343, -0.0087078, -0.029952, -0.086653");
+                    values ("0.0034946, 0.0030760, 0.0020061, -0.00079308, -0.0086483, -0.029887, -0.086591", \
+                        "0.0034989, 0.0030891, 0.0020175, -0.00081706, -0.0086910, -0.029929, -0.086632", \
+                        "0.0034858, 0.0030908, 0.0020246, -0.00084965, -0.0087451, -0.029981, -0.086682", \
+                        "0.0034819, 0.0030877, 0.0020215, -0.00087427, -0.0087912, -0.030026, -0.086728", \
+                        "0.0035186, 0.0031217, 0.0020462, -0.00088329, -0.0088236, -0.030057, -0.086755", \
+                        "0.0035789, 0.0031725, 0.0020742, -0.00089312, -0.0088450, -0.030081, -0.086781", \
+                        "0.0035757, 0.0031682, 0.0020623, -0.00091046, -0.0088634, -0.030100, -0.086800");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("4.3518, 5.8623, 9.8677, 20.550, 49.087, 125.31, 328.85", \
-                        "4.3633, 5.8802, 9.8882, 20.567, 49.100, 125.32, 328.85", \
-                        "4.3668, 5.8953, 9.9174, 20.599, 49.125, 125.34, 328.87", \
-                        "4.3726, 5.9101, 9.9516, 20.650, 49.175, 125.38, 328.91", \
-                        "4.4057, 5.9449, 10.002, 20.726, 49.265, 125.46, 328.99", \
-                        "4.4839, 6.0222, 10.082, 20.826, 49.396, 125.60, 329.12", \
-                        "4.6430, 6.1780, 10.236, 20.989, 49.581, 125.81, 329.33");
+                    values ("4.6360, 6.1363, 10.133, 20.822, 49.403, 125.75, 329.64", \
+                        "4.6262, 6.1349, 10.141, 20.832, 49.412, 125.76, 329.65", \
+                        "4.6121, 6.1315, 10.152, 20.851, 49.431, 125.78, 329.66", \
+                        "4.6146, 6.1405, 10.176, 20.890, 49.471, 125.81, 329.70", \
+                        "4.6488, 6.1779, 10.223, 20.955, 49.547, 125.89, 329.77", \
+                        "4.7289, 6.2575, 10.308, 21.054, 49.665, 126.01, 329.89", \
+                        "4.8889, 6.4159, 10.465, 21.219, 49.847, 126.21, 330.09");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("12.733, 13.037, 13.589, 14.451, 15.716, 17.888, 23.179", \
-                        "12.583, 12.888, 13.441, 14.303, 15.568, 17.742, 23.033", \
-                        "12.402, 12.708, 13.261, 14.123, 15.388, 17.562, 22.853", \
-                        "12.281, 12.585, 13.137, 13.997, 15.262, 17.436, 22.728", \
-                        "12.282, 12.586, 13.136, 13.995, 15.258, 17.433, 22.724", \
-                        "12.476, 12.779, 13.331, 14.190, 15.452, 17.626, 22.917", \
-                        "13.072, 13.374, 13.924, 14.778, 16.042, 18.213, 23.510");
+                    values ("11.309, 11.576, 12.075, 12.869, 14.068, 16.212, 21.522", \
+                        "11.210, 11.477, 11.976, 12.771, 13.970, 16.114, 21.425", \
+                        "11.101, 11.368, 11.865, 12.659, 13.858, 16.003, 21.313", \
+                        "11.035, 11.301, 11.796, 12.589, 13.789, 15.933, 21.244", \
+                        "11.073, 11.337, 11.831, 12.624, 13.822, 15.966, 21.277", \
+                        "11.290, 11.555, 12.049, 12.844, 14.043, 16.187, 21.498", \
+                        "11.902, 12.166, 12.663, 13.452, 14.646, 16.796, 22.107");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("5.0897, 7.3550, 13.404, 29.558, 72.692, 187.88, 495.46", \
-                        "5.0897, 7.3551, 13.404, 29.558, 72.694, 187.88, 495.46", \
-                        "5.0897, 7.3551, 13.404, 29.558, 72.692, 187.88, 495.46", \
-                        "5.0896, 7.3550, 13.404, 29.558, 72.692, 187.88, 495.46", \
-                        "5.0897, 7.3550, 13.404, 29.558, 72.695, 187.88, 495.46", \
-                        "5.0896, 7.3550, 13.404, 29.558, 72.692, 187.88, 495.46", \
-                        "5.0898, 7.3550, 13.404, 29.558, 72.694, 187.88, 495.46");
+                    values ("5.6918, 7.9603, 14.018, 30.195, 73.391, 188.74, 496.77", \
+                        "5.6918, 7.9602, 14.018, 30.195, 73.390, 188.74, 496.77", \
+                        "5.6918, 7.9602, 14.018, 30.194, 73.391, 188.74, 496.77", \
+                        "5.6918, 7.9603, 14.018, 30.194, 73.389, 188.74, 496.77", \
+                        "5.6918, 7.9602, 14.018, 30.195, 73.391, 188.74, 496.77", \
+                        "5.6918, 7.9603, 14.018, 30.194, 73.389, 188.74, 496.77", \
+                        "5.6916, 7.9602, 14.018, 30.194, 73.392, 188.74, 496.77");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.7961, 1.9181, 2.1299, 2.4635, 3.1287, 5.3107, 12.554", \
-                        "1.7947, 1.9159, 2.1286, 2.4675, 3.1295, 5.3110, 12.554", \
-                        "1.7962, 1.9189, 2.1279, 2.4654, 3.1305, 5.3115, 12.554", \
-                        "1.7966, 1.9178, 2.1290, 2.4642, 3.1317, 5.3119, 12.554", \
-                        "1.7903, 1.9130, 2.1254, 2.4652, 3.1323, 5.3121, 12.554", \
-                        "1.7905, 1.9133, 2.1259, 2.4654, 3.1326, 5.3123, 12.554", \
-                        "1.7909, 1.9133, 2.1264, 2.4659, 3.1334, 5.3126, 12.554");
+                    values ("1.6220, 1.7261, 1.9137, 2.2334, 2.9130, 5.1806, 12.502", \
+                        "1.6222, 1.7262, 1.9142, 2.2344, 2.9135, 5.1800, 12.502", \
+                        "1.6223, 1.7262, 1.9153, 2.2355, 2.9138, 5.1807, 12.502", \
+                        "1.6224, 1.7268, 1.9161, 2.2365, 2.9146, 5.1807, 12.502", \
+                        "1.6227, 1.7270, 1.9169, 2.2365, 2.9146, 5.1808, 12.502", \
+                        "1.6229, 1.7275, 1.9172, 2.2370, 2.9149, 5.1811, 12.502", \
+                        "1.6236, 1.7281, 1.9169, 2.2376, 2.9155, 5.1818, 12.502");
                 }
             }
         }

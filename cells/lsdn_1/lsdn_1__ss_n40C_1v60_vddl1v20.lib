@@ -54,7 +54,7 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v20") {
         area : 40.038;
         cell_leakage_power : 0.0029451;
         leakage_power () {
-            value : 0.0028842;
+            value : 0.0028843;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0017873;
-            rise_capacitance : 0.0017872;
-            fall_capacitance : 0.0017874;
+            capacitance : 0.0017672;
+            rise_capacitance : 0.0017672;
+            fall_capacitance : 0.0017672;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.010353;
+            max_capacitance : 0.0096925;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28817, 0.36753, 0.57489, 1.1240, 2.5892, 6.5027, 16.954", \
-                        "0.29417, 0.37384, 0.58184, 1.1312, 2.5961, 6.5094, 16.960", \
-                        "0.30697, 0.38678, 0.59586, 1.1465, 2.6117, 6.5245, 16.975", \
-                        "0.33840, 0.41822, 0.62791, 1.1804, 2.6468, 6.5596, 17.010", \
-                        "0.40416, 0.48370, 0.69345, 1.2471, 2.7155, 6.6292, 17.079", \
-                        "0.51843, 0.59843, 0.80745, 1.3610, 2.8309, 6.7464, 17.197", \
-                        "0.71304, 0.79287, 1.0035, 1.5583, 3.0283, 6.9451, 17.397");
+                    values ("0.30529, 0.38557, 0.59626, 1.1559, 2.6510, 6.6450, 17.311", \
+                        "0.31041, 0.39102, 0.60253, 1.1627, 2.6578, 6.6516, 17.318", \
+                        "0.32240, 0.40330, 0.61581, 1.1774, 2.6729, 6.6666, 17.333", \
+                        "0.35359, 0.43437, 0.64749, 1.2105, 2.7071, 6.7009, 17.367", \
+                        "0.41723, 0.49787, 0.71098, 1.2749, 2.7730, 6.7675, 17.433", \
+                        "0.52831, 0.60900, 0.82160, 1.3856, 2.8847, 6.8805, 17.547", \
+                        "0.71763, 0.79838, 1.0121, 1.5770, 3.0763, 7.0732, 17.741");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.67407, 0.69824, 0.74900, 0.85495, 1.1043, 1.7586, 3.5064", \
-                        "0.67620, 0.70032, 0.75124, 0.85719, 1.1066, 1.7609, 3.5089", \
-                        "0.68882, 0.71313, 0.76396, 0.86995, 1.1192, 1.7736, 3.5215", \
-                        "0.73247, 0.75656, 0.80722, 0.91328, 1.1627, 1.8170, 3.5649", \
-                        "0.84662, 0.87068, 0.92133, 1.0273, 1.2767, 1.9309, 3.6788", \
-                        "1.1197, 1.1437, 1.1943, 1.3003, 1.5497, 2.2039, 3.9514", \
-                        "1.7555, 1.7796, 1.8302, 1.9365, 2.1862, 2.8401, 4.5878");
+                    values ("0.62062, 0.64286, 0.69096, 0.79496, 1.0441, 1.7003, 3.4533", \
+                        "0.62504, 0.64726, 0.69548, 0.79951, 1.0486, 1.7049, 3.4579", \
+                        "0.64087, 0.66320, 0.71130, 0.81527, 1.0646, 1.7208, 3.4740", \
+                        "0.68697, 0.70912, 0.75722, 0.86128, 1.1105, 1.7667, 3.5196", \
+                        "0.80279, 0.82486, 0.87303, 0.97697, 1.2261, 1.8823, 3.6355", \
+                        "1.0767, 1.0988, 1.1470, 1.2511, 1.5002, 2.1563, 3.9089", \
+                        "1.7132, 1.7353, 1.7835, 1.8878, 2.1372, 2.7929, 4.5460");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.24073, 0.34715, 0.63137, 1.3905, 3.4176, 8.8309, 23.286", \
-                        "0.24072, 0.34716, 0.63134, 1.3905, 3.4176, 8.8308, 23.286", \
-                        "0.24068, 0.34710, 0.63136, 1.3905, 3.4176, 8.8308, 23.286", \
-                        "0.24072, 0.34714, 0.63137, 1.3905, 3.4176, 8.8309, 23.286", \
-                        "0.24065, 0.34714, 0.63140, 1.3905, 3.4176, 8.8309, 23.286", \
-                        "0.24465, 0.34997, 0.63214, 1.3905, 3.4176, 8.8310, 23.286", \
-                        "0.24738, 0.35401, 0.63851, 1.3940, 3.4176, 8.8307, 23.286");
+                    values ("0.27370, 0.38207, 0.67159, 1.4449, 3.5102, 9.0252, 23.752", \
+                        "0.27377, 0.38206, 0.67160, 1.4449, 3.5101, 9.0252, 23.752", \
+                        "0.27372, 0.38211, 0.67161, 1.4449, 3.5102, 9.0251, 23.752", \
+                        "0.27371, 0.38209, 0.67160, 1.4449, 3.5103, 9.0251, 23.752", \
+                        "0.27376, 0.38210, 0.67161, 1.4449, 3.5102, 9.0252, 23.752", \
+                        "0.27677, 0.38429, 0.67233, 1.4450, 3.5102, 9.0250, 23.752", \
+                        "0.27901, 0.38743, 0.67709, 1.4477, 3.5102, 9.0252, 23.752");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.098247, 0.11493, 0.15555, 0.26377, 0.57498, 1.4477, 3.7945", \
-                        "0.098325, 0.11486, 0.15551, 0.26378, 0.57504, 1.4476, 3.7945", \
-                        "0.098494, 0.11481, 0.15561, 0.26383, 0.57505, 1.4477, 3.7945", \
-                        "0.098431, 0.11491, 0.15565, 0.26377, 0.57503, 1.4477, 3.7944", \
-                        "0.098504, 0.11492, 0.15552, 0.26375, 0.57506, 1.4477, 3.7945", \
-                        "0.098717, 0.11528, 0.15586, 0.26362, 0.57503, 1.4477, 3.7944", \
-                        "0.098955, 0.11540, 0.15607, 0.26375, 0.57503, 1.4477, 3.7945");
+                    values ("0.099135, 0.11531, 0.15611, 0.26525, 0.57943, 1.4563, 3.8123", \
+                        "0.099319, 0.11527, 0.15606, 0.26523, 0.57938, 1.4564, 3.8123", \
+                        "0.099367, 0.11540, 0.15612, 0.26535, 0.57941, 1.4563, 3.8124", \
+                        "0.099259, 0.11527, 0.15598, 0.26533, 0.57946, 1.4564, 3.8123", \
+                        "0.099391, 0.11544, 0.15609, 0.26527, 0.57947, 1.4564, 3.8124", \
+                        "0.099559, 0.11583, 0.15614, 0.26524, 0.57943, 1.4564, 3.8124", \
+                        "0.10009, 0.11588, 0.15641, 0.26536, 0.57943, 1.4565, 3.8123");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0026443, 0.0032655, 0.0048801, 0.0091591, 0.013464, 0.051179, 0.13268", \
-                        "0.0026386, 0.0032632, 0.0048852, 0.0091648, 0.013487, 0.051179, 0.13263", \
-                        "0.0026178, 0.0032381, 0.0048732, 0.0091705, 0.013541, 0.051180, 0.13267", \
-                        "0.0025839, 0.0032062, 0.0048434, 0.0091542, 0.013659, 0.051177, 0.13276", \
-                        "0.0025379, 0.0031585, 0.0047934, 0.0091158, 0.013976, 0.051167, 0.13271", \
-                        "0.0024804, 0.0030991, 0.0047345, 0.0090603, 0.014907, 0.051138, 0.13274", \
-                        "0.0024157, 0.0030320, 0.0046627, 0.0089869, 0.017184, 0.051084, 0.13272");
+                    values ("0.0025245, 0.0031379, 0.0047474, 0.0090169, 0.020468, 0.051037, 0.13250", \
+                        "0.0025112, 0.0031274, 0.0047442, 0.0090184, 0.020469, 0.051036, 0.13250", \
+                        "0.0024822, 0.0031013, 0.0047272, 0.0090143, 0.020468, 0.051035, 0.13250", \
+                        "0.0024505, 0.0030681, 0.0046998, 0.0090002, 0.020463, 0.051030, 0.13251", \
+                        "0.0024127, 0.0030289, 0.0046602, 0.0089722, 0.013202, 0.051019, 0.13253", \
+                        "0.0023644, 0.0029789, 0.0046088, 0.0089254, 0.014163, 0.050993, 0.13256", \
+                        "0.0023105, 0.0029240, 0.0045496, 0.0088671, 0.016536, 0.050949, 0.13258");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0055115, 0.0049383, 0.0033700, -0.00090159, -0.012359, -0.042944, -0.12460", \
-                        "0.0054491, 0.0048718, 0.0032964, -0.00097345, -0.012423, -0.043017, -0.12466", \
-                        "0.0053492, 0.0047723, 0.0031969, -0.0010497, -0.012511, -0.043100, -0.12476", \
-                        "0.0052691, 0.0046941, 0.0031297, -0.0011355, -0.012601, -0.043185, -0.12486", \
-                        "0.0052135, 0.0046374, 0.0030721, -0.0011928, -0.012651, -0.043233, -0.12489", \
-                        "0.0051713, 0.0045951, 0.0030257, -0.0012355, -0.012682, -0.043273, -0.12493", \
-                        "0.0051282, 0.0045476, 0.0029740, -0.0012804, -0.012715, -0.043296, -0.12496");
+                    values ("0.0051956, 0.0046139, 0.0030300, -0.0012529, -0.012710, -0.043291, -0.12494", \
+                        "0.0051497, 0.0045673, 0.0029832, -0.0012988, -0.012755, -0.043335, -0.12498", \
+                        "0.0050919, 0.0045091, 0.0029246, -0.0013566, -0.012812, -0.043393, -0.12504", \
+                        "0.0050367, 0.0044536, 0.0028706, -0.0014088, -0.012863, -0.043446, -0.12509", \
+                        "0.0049986, 0.0044148, 0.0028324, -0.0014448, -0.012900, -0.043482, -0.12513", \
+                        "0.0049661, 0.0043823, 0.0027988, -0.0014720, -0.012922, -0.043507, -0.12516", \
+                        "0.0049281, 0.0043423, 0.0027601, -0.0015037, -0.012943, -0.043523, -0.12518");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.28817, 0.36753, 0.57489, 1.1240, 2.5892, 6.5027, 16.954", \
-                        "0.29417, 0.37384, 0.58184, 1.1312, 2.5961, 6.5094, 16.960", \
-                        "0.30697, 0.38678, 0.59586, 1.1465, 2.6117, 6.5245, 16.975", \
-                        "0.33840, 0.41822, 0.62791, 1.1804, 2.6468, 6.5596, 17.010", \
-                        "0.40416, 0.48370, 0.69345, 1.2471, 2.7155, 6.6292, 17.079", \
-                        "0.51843, 0.59843, 0.80745, 1.3610, 2.8309, 6.7464, 17.197", \
-                        "0.71304, 0.79287, 1.0035, 1.5583, 3.0283, 6.9451, 17.397");
+                    values ("0.30529, 0.38557, 0.59626, 1.1559, 2.6510, 6.6450, 17.311", \
+                        "0.31041, 0.39102, 0.60253, 1.1627, 2.6578, 6.6516, 17.318", \
+                        "0.32240, 0.40330, 0.61581, 1.1774, 2.6729, 6.6666, 17.333", \
+                        "0.35359, 0.43437, 0.64749, 1.2105, 2.7071, 6.7009, 17.367", \
+                        "0.41723, 0.49787, 0.71098, 1.2749, 2.7730, 6.7675, 17.433", \
+                        "0.52831, 0.60900, 0.82160, 1.3856, 2.8847, 6.8805, 17.547", \
+                        "0.71763, 0.79838, 1.0121, 1.5770, 3.0763, 7.0732, 17.741");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.67407, 0.69824, 0.74900, 0.85495, 1.1043, 1.7586, 3.5064", \
-                        "0.67620, 0.70032, 0.75124, 0.85719, 1.1066, 1.7609, 3.5089", \
-                        "0.68882, 0.71313, 0.76396, 0.86995, 1.1192, 1.7736, 3.5215", \
-                        "0.73247, 0.75656, 0.80722, 0.91328, 1.1627, 1.8170, 3.5649", \
-                        "0.84662, 0.87068, 0.92133, 1.0273, 1.2767, 1.9309, 3.6788", \
-                        "1.1197, 1.1437, 1.1943, 1.3003, 1.5497, 2.2039, 3.9514", \
-                        "1.7555, 1.7796, 1.8302, 1.9365, 2.1862, 2.8401, 4.5878");
+                    values ("0.62062, 0.64286, 0.69096, 0.79496, 1.0441, 1.7003, 3.4533", \
+                        "0.62504, 0.64726, 0.69548, 0.79951, 1.0486, 1.7049, 3.4579", \
+                        "0.64087, 0.66320, 0.71130, 0.81527, 1.0646, 1.7208, 3.4740", \
+                        "0.68697, 0.70912, 0.75722, 0.86128, 1.1105, 1.7667, 3.5196", \
+                        "0.80279, 0.82486, 0.87303, 0.97697, 1.2261, 1.8823, 3.6355", \
+                        "1.0767, 1.0988, 1.1470, 1.2511, 1.5002, 2.1563, 3.9089", \
+                        "1.7132, 1.7353, 1.7835, 1.8878, 2.1372, 2.7929, 4.5460");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.24073, 0.34715, 0.63137, 1.3905, 3.4176, 8.8309, 23.286", \
-                        "0.24072, 0.34716, 0.63134, 1.3905, 3.4176, 8.8308, 23.286", \
-                        "0.24068, 0.34710, 0.63136, 1.3905, 3.4176, 8.8308, 23.286", \
-                        "0.24072, 0.34714, 0.63137, 1.3905, 3.4176, 8.8309, 23.286", \
-                        "0.24065, 0.34714, 0.63140, 1.3905, 3.4176, 8.8309, 23.286", \
-                        "0.24465, 0.34997, 0.63214, 1.3905, 3.4176, 8.8310, 23.286", \
-                        "0.24738, 0.35401, 0.63851, 1.3940, 3.4176, 8.8307, 23.286");
+                    values ("0.27370, 0.38207, 0.67159, 1.4449, 3.5102, 9.0252, 23.752", \
+                        "0.27377, 0.38206, 0.67160, 1.4449, 3.5101, 9.0252, 23.752", \
+                        "0.27372, 0.38211, 0.67161, 1.4449, 3.5102, 9.0251, 23.752", \
+                        "0.27371, 0.38209, 0.67160, 1.4449, 3.5103, 9.0251, 23.752", \
+                        "0.27376, 0.38210, 0.67161, 1.4449, 3.5102, 9.0252, 23.752", \
+                        "0.27677, 0.38429, 0.67233, 1.4450, 3.5102, 9.0250, 23.752", \
+                        "0.27901, 0.38743, 0.67709, 1.4477, 3.5102, 9.0252, 23.752");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.098247, 0.11493, 0.15555, 0.26377, 0.57498, 1.4477, 3.7945", \
-                        "0.098325, 0.11486, 0.15551, 0.26378, 0.57504, 1.4476, 3.7945", \
-                        "0.098494, 0.11481, 0.15561, 0.26383, 0.57505, 1.4477, 3.7945", \
-                        "0.098431, 0.11491, 0.15565, 0.26377, 0.57503, 1.4477, 3.7944", \
-                        "0.098504, 0.11492, 0.15552, 0.26375, 0.57506, 1.4477, 3.7945", \
-                        "0.098717, 0.11528, 0.15586, 0.26362, 0.57503, 1.4477, 3.7944", \
-                        "0.098955, 0.11540, 0.15607, 0.26375, 0.57503, 1.4477, 3.7945");
+                    values ("0.099135, 0.11531, 0.15611, 0.26525, 0.57943, 1.4563, 3.8123", \
+                        "0.099319, 0.11527, 0.15606, 0.26523, 0.57938, 1.4564, 3.8123", \
+                        "0.099367, 0.11540, 0.15612, 0.26535, 0.57941, 1.4563, 3.8124", \
+                        "0.099259, 0.11527, 0.15598, 0.26533, 0.57946, 1.4564, 3.8123", \
+                        "0.099391, 0.11544, 0.15609, 0.26527, 0.57947, 1.4564, 3.8124", \
+                        "0.099559, 0.11583, 0.15614, 0.26524, 0.57943, 1.4564, 3.8124", \
+                        "0.10009, 0.11588, 0.15641, 0.26536, 0.57943, 1.4565, 3.8123");
                 }
             }
         }

@@ -58,7 +58,7 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v40") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.0041525;
+            value : 0.0041526;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018845;
-            rise_capacitance : 0.0018838;
-            fall_capacitance : 0.0018851;
+            capacitance : 0.0018484;
+            rise_capacitance : 0.0018485;
+            fall_capacitance : 0.0018482;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.041005;
+            max_capacitance : 0.038418;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12284, 0.14582, 0.20538, 0.36139, 0.77610, 1.8831, 4.8393", \
-                        "0.12898, 0.15193, 0.21163, 0.36776, 0.78247, 1.8894, 4.8455", \
-                        "0.14281, 0.16576, 0.22556, 0.38216, 0.79705, 1.9039, 4.8600", \
-                        "0.17564, 0.19856, 0.25826, 0.41524, 0.83075, 1.9378, 4.8938", \
-                        "0.24202, 0.26487, 0.32448, 0.48156, 0.89757, 2.0051, 4.9612", \
-                        "0.35513, 0.37819, 0.43829, 0.59615, 1.0122, 2.1203, 5.0766", \
-                        "0.55163, 0.57497, 0.63488, 0.79236, 1.2102, 2.3183, 5.2749");
+                    values ("0.12694, 0.15066, 0.21228, 0.37425, 0.80558, 1.9573, 5.0330", \
+                        "0.13294, 0.15674, 0.21844, 0.38067, 0.81200, 1.9637, 5.0393", \
+                        "0.14687, 0.17055, 0.23235, 0.39498, 0.82660, 1.9783, 5.0539", \
+                        "0.17958, 0.20315, 0.26501, 0.42799, 0.86012, 2.0119, 5.0876", \
+                        "0.24416, 0.26765, 0.32936, 0.49237, 0.92495, 2.0772, 5.1529", \
+                        "0.35460, 0.37827, 0.44028, 0.60387, 1.0365, 2.1890, 5.2649", \
+                        "0.54608, 0.56983, 0.63182, 0.79500, 1.2289, 2.3816, 5.4577");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20376, 0.21543, 0.24147, 0.30121, 0.45155, 0.85089, 1.9172", \
-                        "0.21076, 0.22242, 0.24855, 0.30825, 0.45860, 0.85795, 1.9243", \
-                        "0.22891, 0.24053, 0.26671, 0.32645, 0.47674, 0.87609, 1.9424", \
-                        "0.27428, 0.28588, 0.31204, 0.37184, 0.52220, 0.92145, 1.9877", \
-                        "0.38236, 0.39394, 0.42007, 0.47996, 0.63045, 1.0297, 2.0959", \
-                        "0.63452, 0.64607, 0.67222, 0.73226, 0.88295, 1.2824, 2.3486", \
-                        "1.2085, 1.2210, 1.2484, 1.3092, 1.4601, 1.8596, 2.9257");
+                    values ("0.19450, 0.20552, 0.23087, 0.29024, 0.44096, 0.84179, 1.9121", \
+                        "0.20201, 0.21307, 0.23845, 0.29783, 0.44855, 0.84935, 1.9197", \
+                        "0.22088, 0.23193, 0.25729, 0.31671, 0.46748, 0.86826, 1.9385", \
+                        "0.26677, 0.27781, 0.30320, 0.36267, 0.51342, 0.91419, 1.9845", \
+                        "0.37505, 0.38602, 0.41151, 0.47109, 0.62195, 1.0227, 2.0930", \
+                        "0.62709, 0.63812, 0.66361, 0.72332, 0.87439, 1.2752, 2.3455", \
+                        "1.1974, 1.2093, 1.2361, 1.2968, 1.4480, 1.8488, 2.9191");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067648, 0.097089, 0.17569, 0.38602, 0.94773, 2.4477, 6.4533", \
-                        "0.067636, 0.097058, 0.17580, 0.38604, 0.94773, 2.4477, 6.4532", \
-                        "0.067768, 0.097096, 0.17576, 0.38605, 0.94769, 2.4477, 6.4533", \
-                        "0.067785, 0.097034, 0.17567, 0.38598, 0.94774, 2.4477, 6.4533", \
-                        "0.068754, 0.097885, 0.17581, 0.38609, 0.94770, 2.4477, 6.4533", \
-                        "0.070808, 0.099839, 0.17834, 0.38772, 0.94771, 2.4477, 6.4533", \
-                        "0.075220, 0.10305, 0.17994, 0.38962, 0.95051, 2.4480, 6.4533");
+                    values ("0.078480, 0.10880, 0.19052, 0.40869, 0.99190, 2.5493, 6.7083", \
+                        "0.078464, 0.10886, 0.19040, 0.40874, 0.99194, 2.5493, 6.7082", \
+                        "0.078416, 0.10874, 0.19038, 0.40875, 0.99188, 2.5494, 6.7083", \
+                        "0.078495, 0.10887, 0.19043, 0.40876, 0.99189, 2.5494, 6.7083", \
+                        "0.079359, 0.10949, 0.19050, 0.40878, 0.99190, 2.5494, 6.7083", \
+                        "0.080948, 0.11118, 0.19247, 0.41000, 0.99196, 2.5494, 6.7083", \
+                        "0.084747, 0.11374, 0.19374, 0.41157, 0.99393, 2.5496, 6.7083");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038657, 0.048612, 0.074445, 0.14367, 0.33691, 0.86296, 2.2697", \
-                        "0.038616, 0.048690, 0.074403, 0.14367, 0.33692, 0.86302, 2.2700", \
-                        "0.038615, 0.048616, 0.074413, 0.14366, 0.33693, 0.86297, 2.2700", \
-                        "0.038609, 0.048633, 0.074427, 0.14366, 0.33694, 0.86302, 2.2699", \
-                        "0.038761, 0.048780, 0.074503, 0.14369, 0.33692, 0.86300, 2.2700", \
-                        "0.039079, 0.049052, 0.074699, 0.14375, 0.33693, 0.86296, 2.2700", \
-                        "0.044686, 0.054225, 0.078592, 0.14554, 0.33717, 0.86298, 2.2697");
+                    values ("0.041898, 0.051792, 0.077694, 0.14752, 0.34213, 0.87144, 2.2872", \
+                        "0.041886, 0.051782, 0.077694, 0.14751, 0.34212, 0.87143, 2.2870", \
+                        "0.041883, 0.051805, 0.077651, 0.14750, 0.34214, 0.87151, 2.2872", \
+                        "0.041928, 0.051818, 0.077687, 0.14749, 0.34214, 0.87150, 2.2870", \
+                        "0.042062, 0.051953, 0.077715, 0.14750, 0.34212, 0.87148, 2.2869", \
+                        "0.042314, 0.052177, 0.077885, 0.14751, 0.34210, 0.87150, 2.2873", \
+                        "0.048434, 0.057810, 0.082212, 0.14968, 0.34243, 0.87144, 2.2872");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0039112, 0.0047680, 0.0069952, 0.012860, 0.028450, 0.069987, 0.17768", \
-                        "0.0038790, 0.0047466, 0.0069760, 0.012853, 0.028437, 0.069978, 0.17767", \
-                        "0.0038301, 0.0046916, 0.0069358, 0.012816, 0.028411, 0.069948, 0.17768", \
-                        "0.0037376, 0.0045862, 0.0068278, 0.012733, 0.028352, 0.069903, 0.17766", \
-                        "0.0036089, 0.0044596, 0.0066931, 0.012592, 0.028236, 0.069815, 0.17772", \
-                        "0.0034866, 0.0043284, 0.0065575, 0.012453, 0.028112, 0.069725, 0.17800", \
-                        "0.0033880, 0.0042251, 0.0064449, 0.012335, 0.027990, 0.069646, 0.17872");
+                    values ("0.0037682, 0.0046225, 0.0068427, 0.012692, 0.028273, 0.069756, 0.17590", \
+                        "0.0037430, 0.0045972, 0.0068232, 0.012681, 0.028263, 0.069745, 0.17590", \
+                        "0.0036896, 0.0045398, 0.0067687, 0.012644, 0.028236, 0.069721, 0.17591", \
+                        "0.0036025, 0.0044483, 0.0066773, 0.012568, 0.028180, 0.069676, 0.17593", \
+                        "0.0034990, 0.0043389, 0.0065664, 0.012459, 0.028090, 0.069613, 0.17605", \
+                        "0.0033965, 0.0042346, 0.0064548, 0.012340, 0.027984, 0.069554, 0.17649", \
+                        "0.0033148, 0.0041488, 0.0063637, 0.012244, 0.027886, 0.069515, 0.17754");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0072880, 0.0065211, 0.0043976, -0.0014052, -0.016987, -0.058607, -0.16974", \
-                        "0.0072063, 0.0064401, 0.0043194, -0.0014786, -0.017064, -0.058686, -0.16976", \
-                        "0.0071006, 0.0063343, 0.0042166, -0.0015815, -0.017167, -0.058794, -0.16996", \
-                        "0.0070036, 0.0062349, 0.0041135, -0.0016724, -0.017258, -0.058897, -0.17001", \
-                        "0.0069192, 0.0061461, 0.0040311, -0.0017559, -0.017320, -0.058956, -0.17009", \
-                        "0.0068209, 0.0060409, 0.0039167, -0.0018463, -0.017383, -0.058990, -0.17013", \
-                        "0.0067339, 0.0059473, 0.0038184, -0.0019412, -0.017456, -0.059038, -0.17016");
+                    values ("0.0068835, 0.0061006, 0.0039531, -0.0018683, -0.017456, -0.059077, -0.17021", \
+                        "0.0068313, 0.0060487, 0.0039035, -0.0019164, -0.017505, -0.059126, -0.17026", \
+                        "0.0067630, 0.0059810, 0.0038377, -0.0019793, -0.017568, -0.059191, -0.17032", \
+                        "0.0066944, 0.0059112, 0.0037699, -0.0020409, -0.017625, -0.059250, -0.17038", \
+                        "0.0066294, 0.0058421, 0.0037030, -0.0020946, -0.017670, -0.059292, -0.17043", \
+                        "0.0065497, 0.0057608, 0.0036229, -0.0021580, -0.017708, -0.059320, -0.17045", \
+                        "0.0064795, 0.0056868, 0.0035472, -0.0022286, -0.017760, -0.059350, -0.17048");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12284, 0.14582, 0.20538, 0.36139, 0.77610, 1.8831, 4.8393", \
-                        "0.12898, 0.15193, 0.21163, 0.36776, 0.78247, 1.8894, 4.8455", \
-                        "0.14281, 0.16576, 0.22556, 0.38216, 0.79705, 1.9039, 4.8600", \
-                        "0.17564, 0.19856, 0.25826, 0.41524, 0.83075, 1.9378, 4.8938", \
-                        "0.24202, 0.26487, 0.32448, 0.48156, 0.89757, 2.0051, 4.9612", \
-                        "0.35513, 0.37819, 0.43829, 0.59615, 1.0122, 2.1203, 5.0766", \
-                        "0.55163, 0.57497, 0.63488, 0.79236, 1.2102, 2.3183, 5.2749");
+                    values ("0.12694, 0.15066, 0.21228, 0.37425, 0.80558, 1.9573, 5.0330", \
+                        "0.13294, 0.15674, 0.21844, 0.38067, 0.81200, 1.9637, 5.0393", \
+                        "0.14687, 0.17055, 0.23235, 0.39498, 0.82660, 1.9783, 5.0539", \
+                        "0.17958, 0.20315, 0.26501, 0.42799, 0.86012, 2.0119, 5.0876", \
+                        "0.24416, 0.26765, 0.32936, 0.49237, 0.92495, 2.0772, 5.1529", \
+                        "0.35460, 0.37827, 0.44028, 0.60387, 1.0365, 2.1890, 5.2649", \
+                        "0.54608, 0.56983, 0.63182, 0.79500, 1.2289, 2.3816, 5.4577");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20376, 0.21543, 0.24147, 0.30121, 0.45155, 0.85089, 1.9172", \
-                        "0.21076, 0.22242, 0.24855, 0.30825, 0.45860, 0.85795, 1.9243", \
-                        "0.22891, 0.24053, 0.26671, 0.32645, 0.47674, 0.87609, 1.9424", \
-                        "0.27428, 0.28588, 0.31204, 0.37184, 0.52220, 0.92145, 1.9877", \
-                        "0.38236, 0.39394, 0.42007, 0.47996, 0.63045, 1.0297, 2.0959", \
-                        "0.63452, 0.64607, 0.67222, 0.73226, 0.88295, 1.2824, 2.3486", \
-                        "1.2085, 1.2210, 1.2484, 1.3092, 1.4601, 1.8596, 2.9257");
+                    values ("0.19450, 0.20552, 0.23087, 0.29024, 0.44096, 0.84179, 1.9121", \
+                        "0.20201, 0.21307, 0.23845, 0.29783, 0.44855, 0.84935, 1.9197", \
+                        "0.22088, 0.23193, 0.25729, 0.31671, 0.46748, 0.86826, 1.9385", \
+                        "0.26677, 0.27781, 0.30320, 0.36267, 0.51342, 0.91419, 1.9845", \
+                        "0.37505, 0.38602, 0.41151, 0.47109, 0.62195, 1.0227, 2.0930", \
+                        "0.62709, 0.63812, 0.66361, 0.72332, 0.87439, 1.2752, 2.3455", \
+                        "1.1974, 1.2093, 1.2361, 1.2968, 1.4480, 1.8488, 2.9191");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067648, 0.097089, 0.17569, 0.38602, 0.94773, 2.4477, 6.4533", \
-                        "0.067636, 0.097058, 0.17580, 0.38604, 0.94773, 2.4477, 6.4532", \
-                        "0.067768, 0.097096, 0.17576, 0.38605, 0.94769, 2.4477, 6.4533", \
-                        "0.067785, 0.097034, 0.17567, 0.38598, 0.94774, 2.4477, 6.4533", \
-                        "0.068754, 0.097885, 0.17581, 0.38609, 0.94770, 2.4477, 6.4533", \
-                        "0.070808, 0.099839, 0.17834, 0.38772, 0.94771, 2.4477, 6.4533", \
-                        "0.075220, 0.10305, 0.17994, 0.38962, 0.95051, 2.4480, 6.4533");
+                    values ("0.078480, 0.10880, 0.19052, 0.40869, 0.99190, 2.5493, 6.7083", \
+                        "0.078464, 0.10886, 0.19040, 0.40874, 0.99194, 2.5493, 6.7082", \
+                        "0.078416, 0.10874, 0.19038, 0.40875, 0.99188, 2.5494, 6.7083", \
+                        "0.078495, 0.10887, 0.19043, 0.40876, 0.99189, 2.5494, 6.7083", \
+                        "0.079359, 0.10949, 0.19050, 0.40878, 0.99190, 2.5494, 6.7083", \
+                        "0.080948, 0.11118, 0.19247, 0.41000, 0.99196, 2.5494, 6.7083", \
+                        "0.084747, 0.11374, 0.19374, 0.41157, 0.99393, 2.5496, 6.7083");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038657, 0.048612, 0.074445, 0.14367, 0.33691, 0.86296, 2.2697", \
-                        "0.038616, 0.048690, 0.074403, 0.14367, 0.33692, 0.86302, 2.2700", \
-                        "0.038615, 0.048616, 0.074413, 0.14366, 0.33693, 0.86297, 2.2700", \
-                        "0.038609, 0.048633, 0.074427, 0.14366, 0.33694, 0.86302, 2.2699", \
-                        "0.038761, 0.048780, 0.074503, 0.14369, 0.33692, 0.86300, 2.2700", \
-                        "0.039079, 0.049052, 0.074699, 0.14375, 0.33693, 0.86296, 2.2700", \
-                        "0.044686, 0.054225, 0.078592, 0.14554, 0.33717, 0.86298, 2.2697");
+                    values ("0.041898, 0.051792, 0.077694, 0.14752, 0.34213, 0.87144, 2.2872", \
+                        "0.041886, 0.051782, 0.077694, 0.14751, 0.34212, 0.87143, 2.2870", \
+                        "0.041883, 0.051805, 0.077651, 0.14750, 0.34214, 0.87151, 2.2872", \
+                        "0.041928, 0.051818, 0.077687, 0.14749, 0.34214, 0.87150, 2.2870", \
+                        "0.042062, 0.051953, 0.077715, 0.14750, 0.34212, 0.87148, 2.2869", \
+                        "0.042314, 0.052177, 0.077885, 0.14751, 0.34210, 0.87150, 2.2873", \
+                        "0.048434, 0.057810, 0.082212, 0.14968, 0.34243, 0.87144, 2.2872");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020020;
-            rise_capacitance : 0.0020013;
-            fall_capacitance : 0.0020028;
+            capacitance : 0.0019468;
+            rise_capacitance : 0.0019472;
+            fall_capacitance : 0.0019464;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.077319;
+            max_capacitance : 0.071697;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092795, 0.10548, 0.13792, 0.22209, 0.44483, 1.0388, 2.6248", \
-                        "0.098746, 0.11139, 0.14383, 0.22806, 0.45082, 1.0448, 2.6308", \
-                        "0.11257, 0.12512, 0.15756, 0.24191, 0.46480, 1.0588, 2.6448", \
-                        "0.14522, 0.15765, 0.18994, 0.27448, 0.49771, 1.0919, 2.6779", \
-                        "0.21116, 0.22385, 0.25629, 0.34070, 0.56421, 1.1587, 2.7448", \
-                        "0.32446, 0.33753, 0.37017, 0.45505, 0.67892, 1.2735, 2.8598", \
-                        "0.51895, 0.53349, 0.56734, 0.65200, 0.87587, 1.4712, 3.0575");
+                    values ("0.093830, 0.10703, 0.14099, 0.22938, 0.46375, 1.0892, 2.7591", \
+                        "0.099858, 0.11301, 0.14700, 0.23546, 0.46986, 1.0953, 2.7652", \
+                        "0.11373, 0.12687, 0.16079, 0.24941, 0.48398, 1.1094, 2.7793", \
+                        "0.14646, 0.15948, 0.19328, 0.28206, 0.51697, 1.1426, 2.8125", \
+                        "0.21094, 0.22408, 0.25797, 0.34671, 0.58176, 1.2076, 2.8777", \
+                        "0.32173, 0.33515, 0.36920, 0.45824, 0.69357, 1.3195, 2.9897", \
+                        "0.51150, 0.52612, 0.56116, 0.65008, 0.88541, 1.5120, 3.1822");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11503, 0.12343, 0.14247, 0.18689, 0.30020, 0.60150, 1.4058", \
-                        "0.12201, 0.13043, 0.14950, 0.19393, 0.30726, 0.60851, 1.4128", \
-                        "0.13907, 0.14747, 0.16652, 0.21100, 0.32433, 0.62556, 1.4299", \
-                        "0.17996, 0.18832, 0.20739, 0.25196, 0.36532, 0.66660, 1.4709", \
-                        "0.27610, 0.28443, 0.30353, 0.34823, 0.46182, 0.76319, 1.5675", \
-                        "0.48358, 0.49280, 0.51316, 0.55909, 0.67293, 0.97427, 1.7786", \
-                        "0.88595, 0.89785, 0.92223, 0.97172, 1.0872, 1.3893, 2.1933");
+                    values ("0.11203, 0.12009, 0.13878, 0.18313, 0.29684, 0.59938, 1.4072", \
+                        "0.11922, 0.12729, 0.14600, 0.19038, 0.30403, 0.60658, 1.4144", \
+                        "0.13654, 0.14460, 0.16333, 0.20774, 0.32145, 0.62396, 1.4318", \
+                        "0.17755, 0.18563, 0.20438, 0.24888, 0.36270, 0.66519, 1.4731", \
+                        "0.27365, 0.28170, 0.30053, 0.34520, 0.45915, 0.76172, 1.5696", \
+                        "0.47875, 0.48763, 0.50765, 0.55356, 0.66779, 0.97040, 1.7782", \
+                        "0.87621, 0.88738, 0.91099, 0.96013, 1.0760, 1.3793, 2.1869");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037354, 0.052847, 0.094924, 0.20817, 0.51099, 1.3192, 3.4775", \
-                        "0.037276, 0.052888, 0.094987, 0.20822, 0.51085, 1.3193, 3.4775", \
-                        "0.037323, 0.052848, 0.094972, 0.20824, 0.51100, 1.3191, 3.4775", \
-                        "0.037412, 0.052872, 0.095008, 0.20824, 0.51098, 1.3192, 3.4774", \
-                        "0.038988, 0.054235, 0.095668, 0.20829, 0.51103, 1.3193, 3.4775", \
-                        "0.042390, 0.056856, 0.097435, 0.20990, 0.51156, 1.3192, 3.4777", \
-                        "0.051735, 0.064476, 0.10198, 0.21128, 0.51332, 1.3206, 3.4775");
+                    values ("0.043735, 0.060093, 0.10429, 0.22350, 0.54207, 1.3929, 3.6646", \
+                        "0.043718, 0.060076, 0.10429, 0.22354, 0.54211, 1.3928, 3.6647", \
+                        "0.043759, 0.060111, 0.10438, 0.22352, 0.54214, 1.3928, 3.6647", \
+                        "0.043778, 0.060099, 0.10436, 0.22354, 0.54215, 1.3928, 3.6646", \
+                        "0.045040, 0.061195, 0.10488, 0.22359, 0.54217, 1.3929, 3.6647", \
+                        "0.047975, 0.063402, 0.10636, 0.22477, 0.54263, 1.3928, 3.6647", \
+                        "0.056108, 0.070179, 0.11011, 0.22591, 0.54405, 1.3937, 3.6646");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025762, 0.033253, 0.052698, 0.10525, 0.25079, 0.64469, 1.6974", \
-                        "0.025753, 0.033245, 0.052697, 0.10525, 0.25080, 0.64464, 1.6973", \
-                        "0.025767, 0.033222, 0.052697, 0.10522, 0.25077, 0.64470, 1.6973", \
-                        "0.025850, 0.033314, 0.052734, 0.10523, 0.25077, 0.64464, 1.6973", \
-                        "0.026027, 0.033558, 0.052902, 0.10530, 0.25076, 0.64467, 1.6974", \
-                        "0.031125, 0.038309, 0.056788, 0.10742, 0.25113, 0.64466, 1.6973", \
-                        "0.044043, 0.051324, 0.068733, 0.11547, 0.25498, 0.64594, 1.6974");
+                    values ("0.028578, 0.036020, 0.055727, 0.10876, 0.25549, 0.65270, 1.7141", \
+                        "0.028571, 0.036017, 0.055718, 0.10878, 0.25553, 0.65273, 1.7143", \
+                        "0.028576, 0.036034, 0.055718, 0.10877, 0.25554, 0.65271, 1.7142", \
+                        "0.028678, 0.036097, 0.055756, 0.10878, 0.25551, 0.65273, 1.7141", \
+                        "0.028829, 0.036259, 0.055848, 0.10879, 0.25554, 0.65275, 1.7141", \
+                        "0.033941, 0.041017, 0.059728, 0.11102, 0.25594, 0.65273, 1.7142", \
+                        "0.046682, 0.053767, 0.070965, 0.11852, 0.25953, 0.65402, 1.7143");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0053142, 0.0064513, 0.0093987, 0.017092, 0.037470, 0.091835, 0.23697", \
-                        "0.0052551, 0.0063877, 0.0093379, 0.017038, 0.037417, 0.091793, 0.23689", \
-                        "0.0051388, 0.0062592, 0.0092042, 0.016916, 0.037312, 0.091669, 0.23682", \
-                        "0.0049363, 0.0060539, 0.0089865, 0.016709, 0.037141, 0.091509, 0.23664", \
-                        "0.0047339, 0.0058401, 0.0087699, 0.016496, 0.036942, 0.091350, 0.23649", \
-                        "0.0045833, 0.0056839, 0.0085933, 0.016307, 0.036768, 0.091200, 0.23638", \
-                        "0.0044682, 0.0055622, 0.0084622, 0.016159, 0.036608, 0.091069, 0.23627");
+                    values ("0.0051652, 0.0062906, 0.0092216, 0.016895, 0.037264, 0.091619, 0.23672", \
+                        "0.0051063, 0.0062300, 0.0091639, 0.016846, 0.037217, 0.091571, 0.23666", \
+                        "0.0049986, 0.0061133, 0.0090419, 0.016737, 0.037125, 0.091481, 0.23657", \
+                        "0.0048294, 0.0059363, 0.0088581, 0.016566, 0.036980, 0.091353, 0.23645", \
+                        "0.0046644, 0.0057636, 0.0086757, 0.016384, 0.036819, 0.091216, 0.23633", \
+                        "0.0045381, 0.0056325, 0.0085327, 0.016232, 0.036673, 0.091092, 0.23623", \
+                        "0.0044431, 0.0055315, 0.0084250, 0.016108, 0.036541, 0.090985, 0.23616");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0093309, 0.0083433, 0.0055942, -0.0019639, -0.022299, -0.076650, -0.22182", \
-                        "0.0092358, 0.0082532, 0.0055073, -0.0020514, -0.022383, -0.076739, -0.22189", \
-                        "0.0091128, 0.0081277, 0.0053854, -0.0021576, -0.022523, -0.076857, -0.22205", \
-                        "0.0089810, 0.0079837, 0.0052408, -0.0023031, -0.022609, -0.076966, -0.22216", \
-                        "0.0088186, 0.0078143, 0.0050637, -0.0024384, -0.022716, -0.077053, -0.22219", \
-                        "0.0086836, 0.0076673, 0.0049086, -0.0025848, -0.022828, -0.077128, -0.22226", \
-                        "0.0085722, 0.0075471, 0.0047731, -0.0027286, -0.022949, -0.077208, -0.22231");
+                    values ("0.0088271, 0.0078150, 0.0050244, -0.0025667, -0.022918, -0.077275, -0.22242", \
+                        "0.0087665, 0.0077556, 0.0049682, -0.0026196, -0.022972, -0.077331, -0.22248", \
+                        "0.0086835, 0.0076721, 0.0048879, -0.0026933, -0.023044, -0.077404, -0.22255", \
+                        "0.0085794, 0.0075642, 0.0047842, -0.0027776, -0.023114, -0.077470, -0.22262", \
+                        "0.0084573, 0.0074382, 0.0046641, -0.0028717, -0.023180, -0.077522, -0.22267", \
+                        "0.0083485, 0.0073230, 0.0045448, -0.0029773, -0.023248, -0.077567, -0.22270", \
+                        "0.0082592, 0.0072253, 0.0044385, -0.0030858, -0.023337, -0.077620, -0.22274");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__ss_n40C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092795, 0.10548, 0.13792, 0.22209, 0.44483, 1.0388, 2.6248", \
-                        "0.098746, 0.11139, 0.14383, 0.22806, 0.45082, 1.0448, 2.6308", \
-                        "0.11257, 0.12512, 0.15756, 0.24191, 0.46480, 1.0588, 2.6448", \
-                        "0.14522, 0.15765, 0.18994, 0.27448, 0.49771, 1.0919, 2.6779", \
-                        "0.21116, 0.22385, 0.25629, 0.34070, 0.56421, 1.1587, 2.7448", \
-                        "0.32446, 0.33753, 0.37017, 0.45505, 0.67892, 1.2735, 2.8598", \
-                        "0.51895, 0.53349, 0.56734, 0.65200, 0.87587, 1.4712, 3.0575");
+                    values ("0.093830, 0.10703, 0.14099, 0.22938, 0.46375, 1.0892, 2.7591", \
+                        "0.099858, 0.11301, 0.14700, 0.23546, 0.46986, 1.0953, 2.7652", \
+                        "0.11373, 0.12687, 0.16079, 0.24941, 0.48398, 1.1094, 2.7793", \
+                        "0.14646, 0.15948, 0.19328, 0.28206, 0.51697, 1.1426, 2.8125", \
+                        "0.21094, 0.22408, 0.25797, 0.34671, 0.58176, 1.2076, 2.8777", \
+                        "0.32173, 0.33515, 0.36920, 0.45824, 0.69357, 1.3195, 2.9897", \
+                        "0.51150, 0.52612, 0.56116, 0.65008, 0.88541, 1.5120, 3.1822");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11503, 0.12343, 0.14247, 0.18689, 0.30020, 0.60150, 1.4058", \
-                        "0.12201, 0.13043, 0.14950, 0.19393, 0.30726, 0.60851, 1.4128", \
-                        "0.13907, 0.14747, 0.16652, 0.21100, 0.32433, 0.62556, 1.4299", \
-                        "0.17996, 0.18832, 0.20739, 0.25196, 0.36532, 0.66660, 1.4709", \
-                        "0.27610, 0.28443, 0.30353, 0.34823, 0.46182, 0.76319, 1.5675", \
-                        "0.48358, 0.49280, 0.51316, 0.55909, 0.67293, 0.97427, 1.7786", \
-                        "0.88595, 0.89785, 0.92223, 0.97172, 1.0872, 1.3893, 2.1933");
+                    values ("0.11203, 0.12009, 0.13878, 0.18313, 0.29684, 0.59938, 1.4072", \
+                        "0.11922, 0.12729, 0.14600, 0.19038, 0.30403, 0.60658, 1.4144", \
+                        "0.13654, 0.14460, 0.16333, 0.20774, 0.32145, 0.62396, 1.4318", \
+                        "0.17755, 0.18563, 0.20438, 0.24888, 0.36270, 0.66519, 1.4731", \
+                        "0.27365, 0.28170, 0.30053, 0.34520, 0.45915, 0.76172, 1.5696", \
+                        "0.47875, 0.48763, 0.50765, 0.55356, 0.66779, 0.97040, 1.7782", \
+                        "0.87621, 0.88738, 0.91099, 0.96013, 1.0760, 1.3793, 2.1869");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037354, 0.052847, 0.094924, 0.20817, 0.51099, 1.3192, 3.4775", \
-                        "0.037276, 0.052888, 0.094987, 0.20822, 0.51085, 1.3193, 3.4775", \
-                        "0.037323, 0.052848, 0.094972, 0.20824, 0.51100, 1.3191, 3.4775", \
-                        "0.037412, 0.052872, 0.095008, 0.20824, 0.51098, 1.3192, 3.4774", \
-                        "0.038988, 0.054235, 0.095668, 0.20829, 0.51103, 1.3193, 3.4775", \
-                        "0.042390, 0.056856, 0.097435, 0.20990, 0.51156, 1.3192, 3.4777", \
-                        "0.051735, 0.064476, 0.10198, 0.21128, 0.51332, 1.3206, 3.4775");
+                    values ("0.043735, 0.060093, 0.10429, 0.22350, 0.54207, 1.3929, 3.6646", \
+                        "0.043718, 0.060076, 0.10429, 0.22354, 0.54211, 1.3928, 3.6647", \
+                        "0.043759, 0.060111, 0.10438, 0.22352, 0.54214, 1.3928, 3.6647", \
+                        "0.043778, 0.060099, 0.10436, 0.22354, 0.54215, 1.3928, 3.6646", \
+                        "0.045040, 0.061195, 0.10488, 0.22359, 0.54217, 1.3929, 3.6647", \
+                        "0.047975, 0.063402, 0.10636, 0.22477, 0.54263, 1.3928, 3.6647", \
+                        "0.056108, 0.070179, 0.11011, 0.22591, 0.54405, 1.3937, 3.6646");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025762, 0.033253, 0.052698, 0.10525, 0.25079, 0.64469, 1.6974", \
-                        "0.025753, 0.033245, 0.052697, 0.10525, 0.25080, 0.64464, 1.6973", \
-                        "0.025767, 0.033222, 0.052697, 0.10522, 0.25077, 0.64470, 1.6973", \
-                        "0.025850, 0.033314, 0.052734, 0.10523, 0.25077, 0.64464, 1.6973", \
-                        "0.026027, 0.033558, 0.052902, 0.10530, 0.25076, 0.64467, 1.6974", \
-                        "0.031125, 0.038309, 0.056788, 0.10742, 0.25113, 0.64466, 1.6973", \
-                        "0.044043, 0.051324, 0.068733, 0.11547, 0.25498, 0.64594, 1.6974");
+                    values ("0.028578, 0.036020, 0.055727, 0.10876, 0.25549, 0.65270, 1.7141", \
+                        "0.028571, 0.036017, 0.055718, 0.10878, 0.25553, 0.65273, 1.7143", \
+                        "0.028576, 0.036034, 0.055718, 0.10877, 0.25554, 0.65271, 1.7142", \
+                        "0.028678, 0.036097, 0.055756, 0.10878, 0.25551, 0.65273, 1.7141", \
+                        "0.028829, 0.036259, 0.055848, 0.10879, 0.25554, 0.65275, 1.7141", \
+                        "0.033941, 0.041017, 0.059728, 0.11102, 0.25594, 0.65273, 1.7142", \
+                        "0.046682, 0.053767, 0.070965, 0.11852, 0.25953, 0.65402, 1.7143");
                 }
             }
         }

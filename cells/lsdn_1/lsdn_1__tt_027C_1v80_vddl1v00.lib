@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0017971;
-            rise_capacitance : 0.0017987;
-            fall_capacitance : 0.0017954;
+            capacitance : 0.0018054;
+            rise_capacitance : 0.0018055;
+            fall_capacitance : 0.0018052;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.011400;
+            max_capacitance : 0.010741;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.24720, 0.31725, 0.50168, 0.99247, 2.3038, 5.8067, 15.161", \
-                        "0.25157, 0.32228, 0.50732, 0.99822, 2.3093, 5.8120, 15.166", \
-                        "0.26169, 0.33305, 0.51940, 1.0110, 2.3219, 5.8244, 15.179", \
-                        "0.28197, 0.35371, 0.54113, 1.0344, 2.3458, 5.8479, 15.202", \
-                        "0.30970, 0.38123, 0.56904, 1.0638, 2.3767, 5.8790, 15.233", \
-                        "0.33439, 0.40714, 0.59749, 1.0926, 2.4070, 5.9103, 15.264", \
-                        "0.33492, 0.40686, 0.59615, 1.0956, 2.4118, 5.9164, 15.271");
+                    values ("0.26322, 0.33380, 0.52065, 1.0196, 2.3538, 5.9185, 15.439", \
+                        "0.26651, 0.33783, 0.52555, 1.0249, 2.3591, 5.9238, 15.444", \
+                        "0.27560, 0.34763, 0.53658, 1.0368, 2.3710, 5.9356, 15.455", \
+                        "0.29431, 0.36651, 0.55641, 1.0579, 2.3927, 5.9571, 15.477", \
+                        "0.31975, 0.39182, 0.58201, 1.0846, 2.4205, 5.9851, 15.505", \
+                        "0.34176, 0.41481, 0.60695, 1.1099, 2.4470, 6.0123, 15.532", \
+                        "0.33712, 0.40957, 0.60079, 1.1072, 2.4457, 6.0120, 15.532");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.67771, 0.70741, 0.77109, 0.90971, 1.2462, 2.1344, 4.5054", \
-                        "0.67400, 0.70359, 0.76730, 0.90583, 1.2425, 2.1307, 4.5018", \
-                        "0.68247, 0.71191, 0.77537, 0.91386, 1.2506, 2.1388, 4.5098", \
-                        "0.72392, 0.75322, 0.81647, 0.95512, 1.2918, 2.1799, 4.5511", \
-                        "0.83662, 0.86591, 0.92932, 1.0678, 1.4044, 2.2925, 4.6634", \
-                        "1.1081, 1.1374, 1.2008, 1.3393, 1.6759, 2.5640, 4.9347", \
-                        "1.7414, 1.7706, 1.8340, 1.9729, 2.3099, 3.1977, 5.5686");
+                    values ("0.62206, 0.64948, 0.71040, 0.84671, 1.1831, 2.0733, 4.4499", \
+                        "0.62279, 0.65020, 0.71098, 0.84731, 1.1838, 2.0740, 4.4508", \
+                        "0.63576, 0.66302, 0.72379, 0.86001, 1.1965, 2.0867, 4.4635", \
+                        "0.68032, 0.70750, 0.76797, 0.90450, 1.2409, 2.1311, 4.5079", \
+                        "0.79494, 0.82211, 0.88283, 1.0191, 1.3554, 2.2455, 4.6223", \
+                        "1.0676, 1.0947, 1.1555, 1.2918, 1.6282, 2.5181, 4.8946", \
+                        "1.7014, 1.7286, 1.7895, 1.9262, 2.2629, 3.1526, 5.5291");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21745, 0.31514, 0.57617, 1.2731, 3.1343, 8.1044, 21.376", \
-                        "0.21753, 0.31522, 0.57618, 1.2731, 3.1343, 8.1042, 21.376", \
-                        "0.21745, 0.31514, 0.57616, 1.2731, 3.1343, 8.1044, 21.376", \
-                        "0.21749, 0.31513, 0.57618, 1.2731, 3.1343, 8.1043, 21.376", \
-                        "0.21935, 0.31558, 0.57619, 1.2731, 3.1343, 8.1043, 21.376", \
-                        "0.22374, 0.32222, 0.58081, 1.2738, 3.1343, 8.1043, 21.376", \
-                        "0.22458, 0.32256, 0.58442, 1.2806, 3.1364, 8.1044, 21.376");
+                    values ("0.24714, 0.34632, 0.61142, 1.3194, 3.2102, 8.2594, 21.742", \
+                        "0.24712, 0.34634, 0.61140, 1.3194, 3.2102, 8.2596, 21.742", \
+                        "0.24722, 0.34629, 0.61140, 1.3194, 3.2102, 8.2594, 21.742", \
+                        "0.24714, 0.34627, 0.61140, 1.3194, 3.2102, 8.2595, 21.743", \
+                        "0.24870, 0.34684, 0.61143, 1.3194, 3.2102, 8.2595, 21.742", \
+                        "0.25227, 0.35185, 0.61508, 1.3200, 3.2102, 8.2594, 21.742", \
+                        "0.25275, 0.35210, 0.61784, 1.3252, 3.2119, 8.2595, 21.742");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11259, 0.13554, 0.19378, 0.34902, 0.78638, 1.9907, 5.2184", \
-                        "0.11259, 0.13560, 0.19379, 0.34911, 0.78645, 1.9907, 5.2184", \
-                        "0.11284, 0.13562, 0.19387, 0.34911, 0.78640, 1.9907, 5.2183", \
-                        "0.11272, 0.13572, 0.19406, 0.34919, 0.78641, 1.9907, 5.2184", \
-                        "0.11296, 0.13577, 0.19403, 0.34919, 0.78647, 1.9907, 5.2183", \
-                        "0.11306, 0.13598, 0.19415, 0.34927, 0.78648, 1.9907, 5.2184", \
-                        "0.11344, 0.13647, 0.19442, 0.34929, 0.78656, 1.9907, 5.2184");
+                    values ("0.11509, 0.13756, 0.19570, 0.35177, 0.79180, 2.0006, 5.2384", \
+                        "0.11512, 0.13766, 0.19562, 0.35174, 0.79180, 2.0006, 5.2385", \
+                        "0.11494, 0.13775, 0.19573, 0.35179, 0.79173, 2.0006, 5.2385", \
+                        "0.11529, 0.13785, 0.19559, 0.35177, 0.79180, 2.0006, 5.2385", \
+                        "0.11531, 0.13787, 0.19568, 0.35169, 0.79180, 2.0006, 5.2384", \
+                        "0.11559, 0.13790, 0.19590, 0.35167, 0.79183, 2.0006, 5.2385", \
+                        "0.11623, 0.13869, 0.19607, 0.35182, 0.79186, 2.0007, 5.2384");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0015000, 0.0019204, 0.0030322, 0.0059981, 0.010485, 0.035177, 0.091763", \
-                        "0.0014924, 0.0019180, 0.0030343, 0.0059999, 0.010503, 0.035176, 0.091750", \
-                        "0.0014753, 0.0019053, 0.0030315, 0.0060022, 0.010543, 0.035174, 0.091837", \
-                        "0.0014484, 0.0018813, 0.0030155, 0.0059989, 0.010656, 0.035171, 0.091863", \
-                        "0.0014114, 0.0018440, 0.0029850, 0.0059811, 0.010969, 0.035161, 0.091774", \
-                        "0.0013621, 0.0017934, 0.0029317, 0.0059344, 0.011716, 0.035138, 0.091781", \
-                        "0.0013058, 0.0017344, 0.0028694, 0.0058749, 0.012963, 0.035096, 0.091775");
+                    values ("0.0013851, 0.0018019, 0.0029095, 0.0058689, 0.0099876, 0.035048, 0.091604", \
+                        "0.0013698, 0.0017922, 0.0029063, 0.0058686, 0.010006, 0.035047, 0.091604", \
+                        "0.0013485, 0.0017759, 0.0028989, 0.0058677, 0.010050, 0.035045, 0.091608", \
+                        "0.0013246, 0.0017533, 0.0028832, 0.0058618, 0.010169, 0.035041, 0.091611", \
+                        "0.0012937, 0.0017222, 0.0028546, 0.0058452, 0.010503, 0.035031, 0.091625", \
+                        "0.0012527, 0.0016806, 0.0028133, 0.0058100, 0.011305, 0.035011, 0.091642", \
+                        "0.0012053, 0.0016321, 0.0027633, 0.0057622, 0.012690, 0.034976, 0.091651");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0043828, 0.0039921, 0.0029144, -0.000048763, -0.0080069, -0.029249, -0.085950", \
-                        "0.0042788, 0.0038882, 0.0028056, -0.00015675, -0.0081121, -0.029352, -0.086055", \
-                        "0.0041735, 0.0037828, 0.0026986, -0.00027397, -0.0082227, -0.029461, -0.086164", \
-                        "0.0040911, 0.0036951, 0.0026199, -0.00033512, -0.0083074, -0.029551, -0.086260", \
-                        "0.0040433, 0.0036494, 0.0025610, -0.00039970, -0.0083597, -0.029597, -0.086303", \
-                        "0.0040050, 0.0036092, 0.0025244, -0.00043558, -0.0083863, -0.029626, -0.086339", \
-                        "0.0039677, 0.0035675, 0.0024797, -0.00047298, -0.0084152, -0.029655, -0.086360");
+                    values ("0.0041416, 0.0037428, 0.0026480, -0.00032328, -0.0082790, -0.029518, -0.086220", \
+                        "0.0040775, 0.0036768, 0.0025807, -0.00039012, -0.0083450, -0.029582, -0.086284", \
+                        "0.0040092, 0.0036077, 0.0025107, -0.00046051, -0.0084147, -0.029651, -0.086353", \
+                        "0.0039551, 0.0035537, 0.0024564, -0.00051321, -0.0084674, -0.029704, -0.086406", \
+                        "0.0039193, 0.0035169, 0.0024200, -0.00054849, -0.0085041, -0.029740, -0.086441", \
+                        "0.0038899, 0.0034875, 0.0023919, -0.00057448, -0.0085243, -0.029763, -0.086467", \
+                        "0.0038577, 0.0034542, 0.0023588, -0.00060051, -0.0085454, -0.029781, -0.086484");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.24720, 0.31725, 0.50168, 0.99247, 2.3038, 5.8067, 15.161", \
-                        "0.25157, 0.32228, 0.50732, 0.99822, 2.3093, 5.8120, 15.166", \
-                        "0.26169, 0.33305, 0.51940, 1.0110, 2.3219, 5.8244, 15.179", \
-                        "0.28197, 0.35371, 0.54113, 1.0344, 2.3458, 5.8479, 15.202", \
-                        "0.30970, 0.38123, 0.56904, 1.0638, 2.3767, 5.8790, 15.233", \
-                        "0.33439, 0.40714, 0.59749, 1.0926, 2.4070, 5.9103, 15.264", \
-                        "0.33492, 0.40686, 0.59615, 1.0956, 2.4118, 5.9164, 15.271");
+                    values ("0.26322, 0.33380, 0.52065, 1.0196, 2.3538, 5.9185, 15.439", \
+                        "0.26651, 0.33783, 0.52555, 1.0249, 2.3591, 5.9238, 15.444", \
+                        "0.27560, 0.34763, 0.53658, 1.0368, 2.3710, 5.9356, 15.455", \
+                        "0.29431, 0.36651, 0.55641, 1.0579, 2.3927, 5.9571, 15.477", \
+                        "0.31975, 0.39182, 0.58201, 1.0846, 2.4205, 5.9851, 15.505", \
+                        "0.34176, 0.41481, 0.60695, 1.1099, 2.4470, 6.0123, 15.532", \
+                        "0.33712, 0.40957, 0.60079, 1.1072, 2.4457, 6.0120, 15.532");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.67771, 0.70741, 0.77109, 0.90971, 1.2462, 2.1344, 4.5054", \
-                        "0.67400, 0.70359, 0.76730, 0.90583, 1.2425, 2.1307, 4.5018", \
-                        "0.68247, 0.71191, 0.77537, 0.91386, 1.2506, 2.1388, 4.5098", \
-                        "0.72392, 0.75322, 0.81647, 0.95512, 1.2918, 2.1799, 4.5511", \
-                        "0.83662, 0.86591, 0.92932, 1.0678, 1.4044, 2.2925, 4.6634", \
-                        "1.1081, 1.1374, 1.2008, 1.3393, 1.6759, 2.5640, 4.9347", \
-                        "1.7414, 1.7706, 1.8340, 1.9729, 2.3099, 3.1977, 5.5686");
+                    values ("0.62206, 0.64948, 0.71040, 0.84671, 1.1831, 2.0733, 4.4499", \
+                        "0.62279, 0.65020, 0.71098, 0.84731, 1.1838, 2.0740, 4.4508", \
+                        "0.63576, 0.66302, 0.72379, 0.86001, 1.1965, 2.0867, 4.4635", \
+                        "0.68032, 0.70750, 0.76797, 0.90450, 1.2409, 2.1311, 4.5079", \
+                        "0.79494, 0.82211, 0.88283, 1.0191, 1.3554, 2.2455, 4.6223", \
+                        "1.0676, 1.0947, 1.1555, 1.2918, 1.6282, 2.5181, 4.8946", \
+                        "1.7014, 1.7286, 1.7895, 1.9262, 2.2629, 3.1526, 5.5291");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21745, 0.31514, 0.57617, 1.2731, 3.1343, 8.1044, 21.376", \
-                        "0.21753, 0.31522, 0.57618, 1.2731, 3.1343, 8.1042, 21.376", \
-                        "0.21745, 0.31514, 0.57616, 1.2731, 3.1343, 8.1044, 21.376", \
-                        "0.21749, 0.31513, 0.57618, 1.2731, 3.1343, 8.1043, 21.376", \
-                        "0.21935, 0.31558, 0.57619, 1.2731, 3.1343, 8.1043, 21.376", \
-                        "0.22374, 0.32222, 0.58081, 1.2738, 3.1343, 8.1043, 21.376", \
-                        "0.22458, 0.32256, 0.58442, 1.2806, 3.1364, 8.1044, 21.376");
+                    values ("0.24714, 0.34632, 0.61142, 1.3194, 3.2102, 8.2594, 21.742", \
+                        "0.24712, 0.34634, 0.61140, 1.3194, 3.2102, 8.2596, 21.742", \
+                        "0.24722, 0.34629, 0.61140, 1.3194, 3.2102, 8.2594, 21.742", \
+                        "0.24714, 0.34627, 0.61140, 1.3194, 3.2102, 8.2595, 21.743", \
+                        "0.24870, 0.34684, 0.61143, 1.3194, 3.2102, 8.2595, 21.742", \
+                        "0.25227, 0.35185, 0.61508, 1.3200, 3.2102, 8.2594, 21.742", \
+                        "0.25275, 0.35210, 0.61784, 1.3252, 3.2119, 8.2595, 21.742");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11259, 0.13554, 0.19378, 0.34902, 0.78638, 1.9907, 5.2184", \
-                        "0.11259, 0.13560, 0.19379, 0.34911, 0.78645, 1.9907, 5.2184", \
-                        "0.11284, 0.13562, 0.19387, 0.34911, 0.78640, 1.9907, 5.2183", \
-                        "0.11272, 0.13572, 0.19406, 0.34919, 0.78641, 1.9907, 5.2184", \
-                        "0.11296, 0.13577, 0.19403, 0.34919, 0.78647, 1.9907, 5.2183", \
-                        "0.11306, 0.13598, 0.19415, 0.34927, 0.78648, 1.9907, 5.2184", \
-                        "0.11344, 0.13647, 0.19442, 0.34929, 0.78656, 1.9907, 5.2184");
+                    values ("0.11509, 0.13756, 0.19570, 0.35177, 0.79180, 2.0006, 5.2384", \
+                        "0.11512, 0.13766, 0.19562, 0.35174, 0.79180, 2.0006, 5.2385", \
+                        "0.11494, 0.13775, 0.19573, 0.35179, 0.79173, 2.0006, 5.2385", \
+                        "0.11529, 0.13785, 0.19559, 0.35177, 0.79180, 2.0006, 5.2385", \
+                        "0.11531, 0.13787, 0.19568, 0.35169, 0.79180, 2.0006, 5.2384", \
+                        "0.11559, 0.13790, 0.19590, 0.35167, 0.79183, 2.0006, 5.2385", \
+                        "0.11623, 0.13869, 0.19607, 0.35182, 0.79186, 2.0007, 5.2384");
                 }
             }
         }

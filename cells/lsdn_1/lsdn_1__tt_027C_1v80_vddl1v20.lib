@@ -58,7 +58,7 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v20") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.0034452;
+            value : 0.0034451;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018609;
-            rise_capacitance : 0.0018612;
-            fall_capacitance : 0.0018606;
+            capacitance : 0.0018524;
+            rise_capacitance : 0.0018528;
+            fall_capacitance : 0.0018521;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.041123;
+            max_capacitance : 0.038685;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10319, 0.12521, 0.18224, 0.33268, 0.73384, 1.8052, 4.6663", \
-                        "0.10782, 0.12998, 0.18731, 0.33793, 0.73903, 1.8103, 4.6714", \
-                        "0.11860, 0.14076, 0.19852, 0.34969, 0.75094, 1.8222, 4.6832", \
-                        "0.13969, 0.16186, 0.21975, 0.37146, 0.77320, 1.8445, 4.7055", \
-                        "0.16640, 0.18907, 0.24806, 0.40003, 0.80228, 1.8739, 4.7349", \
-                        "0.19367, 0.21633, 0.27482, 0.42827, 0.83194, 1.9039, 4.7650", \
-                        "0.19766, 0.22059, 0.27899, 0.43176, 0.83634, 1.9101, 4.7714");
+                    values ("0.10838, 0.13094, 0.18974, 0.34547, 0.76109, 1.8714, 4.8366", \
+                        "0.11271, 0.13552, 0.19464, 0.35060, 0.76627, 1.8766, 4.8417", \
+                        "0.12335, 0.14609, 0.20565, 0.36208, 0.77796, 1.8882, 4.8534", \
+                        "0.14306, 0.16585, 0.22550, 0.38240, 0.79867, 1.9091, 4.8742", \
+                        "0.16817, 0.19137, 0.25179, 0.40891, 0.82563, 1.9362, 4.9014", \
+                        "0.19283, 0.21584, 0.27599, 0.43429, 0.85205, 1.9629, 4.9282", \
+                        "0.19167, 0.21501, 0.27507, 0.43269, 0.85123, 1.9634, 4.9288");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21478, 0.22801, 0.25752, 0.32479, 0.49379, 0.94230, 2.1397", \
-                        "0.22019, 0.23344, 0.26292, 0.33028, 0.49929, 0.94775, 2.1452", \
-                        "0.23732, 0.25054, 0.28001, 0.34733, 0.51629, 0.96480, 2.1622", \
-                        "0.28267, 0.29586, 0.32531, 0.39264, 0.56167, 1.0102, 2.2075", \
-                        "0.39190, 0.40500, 0.43448, 0.50192, 0.67102, 1.1195, 2.3169", \
-                        "0.64727, 0.66037, 0.68990, 0.75756, 0.92690, 1.3755, 2.5729", \
-                        "1.2325, 1.2465, 1.2770, 1.3453, 1.5150, 1.9637, 3.1609");
+                    values ("0.20405, 0.21657, 0.24518, 0.31198, 0.48127, 0.93133, 2.1331", \
+                        "0.21061, 0.22311, 0.25174, 0.31854, 0.48784, 0.93791, 2.1397", \
+                        "0.22887, 0.24135, 0.26997, 0.33677, 0.50611, 0.95619, 2.1579", \
+                        "0.27490, 0.28738, 0.31600, 0.38282, 0.55224, 1.0022, 2.2040", \
+                        "0.38443, 0.39686, 0.42555, 0.49251, 0.66199, 1.1120, 2.3137", \
+                        "0.63984, 0.65226, 0.68103, 0.74821, 0.91783, 1.3680, 2.5697", \
+                        "1.2217, 1.2350, 1.2651, 1.3330, 1.5030, 1.9531, 3.1548");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066166, 0.095536, 0.17390, 0.38358, 0.94334, 2.4384, 6.4306", \
-                        "0.066282, 0.095472, 0.17395, 0.38351, 0.94331, 2.4383, 6.4306", \
-                        "0.066310, 0.095620, 0.17397, 0.38360, 0.94335, 2.4384, 6.4306", \
-                        "0.066494, 0.095655, 0.17401, 0.38359, 0.94338, 2.4383, 6.4306", \
-                        "0.068815, 0.098220, 0.17599, 0.38408, 0.94339, 2.4384, 6.4306", \
-                        "0.070189, 0.098895, 0.17736, 0.38728, 0.94493, 2.4384, 6.4306", \
-                        "0.075393, 0.10270, 0.17898, 0.38781, 0.94833, 2.4404, 6.4306");
+                    values ("0.076536, 0.10694, 0.18802, 0.40474, 0.98388, 2.5305, 6.6606", \
+                        "0.076648, 0.10694, 0.18802, 0.40474, 0.98380, 2.5305, 6.6606", \
+                        "0.076494, 0.10694, 0.18800, 0.40461, 0.98385, 2.5305, 6.6605", \
+                        "0.076804, 0.10698, 0.18806, 0.40475, 0.98389, 2.5305, 6.6606", \
+                        "0.078755, 0.10912, 0.18953, 0.40504, 0.98390, 2.5305, 6.6606", \
+                        "0.080063, 0.10978, 0.19064, 0.40753, 0.98506, 2.5305, 6.6605", \
+                        "0.084283, 0.11297, 0.19195, 0.40809, 0.98763, 2.5321, 6.6605");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043262, 0.054690, 0.084272, 0.16343, 0.38328, 0.98108, 2.5797", \
-                        "0.043257, 0.054699, 0.084314, 0.16346, 0.38324, 0.98104, 2.5797", \
-                        "0.043281, 0.054739, 0.084327, 0.16346, 0.38320, 0.98095, 2.5796", \
-                        "0.043194, 0.054763, 0.084355, 0.16343, 0.38325, 0.98100, 2.5797", \
-                        "0.043390, 0.054863, 0.084409, 0.16344, 0.38319, 0.98099, 2.5795", \
-                        "0.043686, 0.055109, 0.084640, 0.16353, 0.38328, 0.98106, 2.5798", \
-                        "0.048648, 0.059684, 0.087748, 0.16481, 0.38345, 0.98102, 2.5797");
+                    values ("0.046622, 0.058015, 0.087719, 0.16743, 0.38882, 0.99042, 2.5990", \
+                        "0.046658, 0.058035, 0.087712, 0.16742, 0.38882, 0.99049, 2.5992", \
+                        "0.046622, 0.058016, 0.087710, 0.16742, 0.38882, 0.99051, 2.5992", \
+                        "0.046644, 0.058085, 0.087735, 0.16742, 0.38879, 0.99050, 2.5990", \
+                        "0.046884, 0.058243, 0.087791, 0.16742, 0.38883, 0.99043, 2.5992", \
+                        "0.047152, 0.058513, 0.087959, 0.16746, 0.38882, 0.99050, 2.5993", \
+                        "0.052760, 0.063456, 0.091619, 0.16905, 0.38902, 0.99056, 2.5994");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0025744, 0.0032028, 0.0048213, 0.0091079, 0.020554, 0.051013, 0.12912", \
-                        "0.0025527, 0.0031801, 0.0048117, 0.0091042, 0.020549, 0.051003, 0.12912", \
-                        "0.0024942, 0.0031228, 0.0047679, 0.0090788, 0.020519, 0.050984, 0.12912", \
-                        "0.0024126, 0.0030426, 0.0046873, 0.0090201, 0.020482, 0.050947, 0.12915", \
-                        "0.0023067, 0.0029298, 0.0045828, 0.0089162, 0.020396, 0.050886, 0.12927", \
-                        "0.0021937, 0.0028169, 0.0044614, 0.0087947, 0.020292, 0.050829, 0.12965", \
-                        "0.0020990, 0.0027181, 0.0043541, 0.0086862, 0.020186, 0.050776, 0.13048");
+                    values ("0.0024429, 0.0030599, 0.0046732, 0.0089548, 0.020396, 0.050789, 0.12774", \
+                        "0.0024094, 0.0030325, 0.0046559, 0.0089453, 0.020387, 0.050781, 0.12774", \
+                        "0.0023539, 0.0029785, 0.0046138, 0.0089191, 0.020367, 0.050764, 0.12775", \
+                        "0.0022819, 0.0029060, 0.0045455, 0.0088668, 0.020327, 0.050735, 0.12780", \
+                        "0.0021921, 0.0028140, 0.0044512, 0.0087825, 0.020258, 0.050696, 0.12799", \
+                        "0.0020997, 0.0027165, 0.0043528, 0.0086802, 0.020170, 0.050666, 0.12851", \
+                        "0.0020194, 0.0026340, 0.0042669, 0.0085910, 0.020082, 0.050651, 0.12962");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0059369, 0.0053834, 0.0038346, -0.00042407, -0.011876, -0.042452, -0.12410", \
-                        "0.0058147, 0.0052602, 0.0037120, -0.00054558, -0.011984, -0.042607, -0.12422", \
-                        "0.0056918, 0.0051318, 0.0035765, -0.00067410, -0.012130, -0.042657, -0.12435", \
-                        "0.0055887, 0.0050316, 0.0034810, -0.00076815, -0.012212, -0.042798, -0.12449", \
-                        "0.0055126, 0.0049487, 0.0033943, -0.00084613, -0.012287, -0.042865, -0.12451", \
-                        "0.0054243, 0.0048581, 0.0033049, -0.00092565, -0.012344, -0.042912, -0.12456", \
-                        "0.0053412, 0.0047697, 0.0032143, -0.0010099, -0.012406, -0.042957, -0.12460");
+                    values ("0.0056186, 0.0050497, 0.0034785, -0.00079586, -0.012248, -0.042828, -0.12447", \
+                        "0.0055412, 0.0049720, 0.0034016, -0.00087145, -0.012324, -0.042903, -0.12455", \
+                        "0.0054584, 0.0048886, 0.0033186, -0.00095274, -0.012405, -0.042984, -0.12463", \
+                        "0.0053889, 0.0048183, 0.0032498, -0.0010170, -0.012467, -0.043047, -0.12469", \
+                        "0.0053304, 0.0047576, 0.0031895, -0.0010687, -0.012513, -0.043089, -0.12474", \
+                        "0.0052585, 0.0046834, 0.0031198, -0.0011252, -0.012550, -0.043121, -0.12477", \
+                        "0.0051921, 0.0046146, 0.0030495, -0.0011871, -0.012595, -0.043152, -0.12479");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10319, 0.12521, 0.18224, 0.33268, 0.73384, 1.8052, 4.6663", \
-                        "0.10782, 0.12998, 0.18731, 0.33793, 0.73903, 1.8103, 4.6714", \
-                        "0.11860, 0.14076, 0.19852, 0.34969, 0.75094, 1.8222, 4.6832", \
-                        "0.13969, 0.16186, 0.21975, 0.37146, 0.77320, 1.8445, 4.7055", \
-                        "0.16640, 0.18907, 0.24806, 0.40003, 0.80228, 1.8739, 4.7349", \
-                        "0.19367, 0.21633, 0.27482, 0.42827, 0.83194, 1.9039, 4.7650", \
-                        "0.19766, 0.22059, 0.27899, 0.43176, 0.83634, 1.9101, 4.7714");
+                    values ("0.10838, 0.13094, 0.18974, 0.34547, 0.76109, 1.8714, 4.8366", \
+                        "0.11271, 0.13552, 0.19464, 0.35060, 0.76627, 1.8766, 4.8417", \
+                        "0.12335, 0.14609, 0.20565, 0.36208, 0.77796, 1.8882, 4.8534", \
+                        "0.14306, 0.16585, 0.22550, 0.38240, 0.79867, 1.9091, 4.8742", \
+                        "0.16817, 0.19137, 0.25179, 0.40891, 0.82563, 1.9362, 4.9014", \
+                        "0.19283, 0.21584, 0.27599, 0.43429, 0.85205, 1.9629, 4.9282", \
+                        "0.19167, 0.21501, 0.27507, 0.43269, 0.85123, 1.9634, 4.9288");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21478, 0.22801, 0.25752, 0.32479, 0.49379, 0.94230, 2.1397", \
-                        "0.22019, 0.23344, 0.26292, 0.33028, 0.49929, 0.94775, 2.1452", \
-                        "0.23732, 0.25054, 0.28001, 0.34733, 0.51629, 0.96480, 2.1622", \
-                        "0.28267, 0.29586, 0.32531, 0.39264, 0.56167, 1.0102, 2.2075", \
-                        "0.39190, 0.40500, 0.43448, 0.50192, 0.67102, 1.1195, 2.3169", \
-                        "0.64727, 0.66037, 0.68990, 0.75756, 0.92690, 1.3755, 2.5729", \
-                        "1.2325, 1.2465, 1.2770, 1.3453, 1.5150, 1.9637, 3.1609");
+                    values ("0.20405, 0.21657, 0.24518, 0.31198, 0.48127, 0.93133, 2.1331", \
+                        "0.21061, 0.22311, 0.25174, 0.31854, 0.48784, 0.93791, 2.1397", \
+                        "0.22887, 0.24135, 0.26997, 0.33677, 0.50611, 0.95619, 2.1579", \
+                        "0.27490, 0.28738, 0.31600, 0.38282, 0.55224, 1.0022, 2.2040", \
+                        "0.38443, 0.39686, 0.42555, 0.49251, 0.66199, 1.1120, 2.3137", \
+                        "0.63984, 0.65226, 0.68103, 0.74821, 0.91783, 1.3680, 2.5697", \
+                        "1.2217, 1.2350, 1.2651, 1.3330, 1.5030, 1.9531, 3.1548");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066166, 0.095536, 0.17390, 0.38358, 0.94334, 2.4384, 6.4306", \
-                        "0.066282, 0.095472, 0.17395, 0.38351, 0.94331, 2.4383, 6.4306", \
-                        "0.066310, 0.095620, 0.17397, 0.38360, 0.94335, 2.4384, 6.4306", \
-                        "0.066494, 0.095655, 0.17401, 0.38359, 0.94338, 2.4383, 6.4306", \
-                        "0.068815, 0.098220, 0.17599, 0.38408, 0.94339, 2.4384, 6.4306", \
-                        "0.070189, 0.098895, 0.17736, 0.38728, 0.94493, 2.4384, 6.4306", \
-                        "0.075393, 0.10270, 0.17898, 0.38781, 0.94833, 2.4404, 6.4306");
+                    values ("0.076536, 0.10694, 0.18802, 0.40474, 0.98388, 2.5305, 6.6606", \
+                        "0.076648, 0.10694, 0.18802, 0.40474, 0.98380, 2.5305, 6.6606", \
+                        "0.076494, 0.10694, 0.18800, 0.40461, 0.98385, 2.5305, 6.6605", \
+                        "0.076804, 0.10698, 0.18806, 0.40475, 0.98389, 2.5305, 6.6606", \
+                        "0.078755, 0.10912, 0.18953, 0.40504, 0.98390, 2.5305, 6.6606", \
+                        "0.080063, 0.10978, 0.19064, 0.40753, 0.98506, 2.5305, 6.6605", \
+                        "0.084283, 0.11297, 0.19195, 0.40809, 0.98763, 2.5321, 6.6605");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043262, 0.054690, 0.084272, 0.16343, 0.38328, 0.98108, 2.5797", \
-                        "0.043257, 0.054699, 0.084314, 0.16346, 0.38324, 0.98104, 2.5797", \
-                        "0.043281, 0.054739, 0.084327, 0.16346, 0.38320, 0.98095, 2.5796", \
-                        "0.043194, 0.054763, 0.084355, 0.16343, 0.38325, 0.98100, 2.5797", \
-                        "0.043390, 0.054863, 0.084409, 0.16344, 0.38319, 0.98099, 2.5795", \
-                        "0.043686, 0.055109, 0.084640, 0.16353, 0.38328, 0.98106, 2.5798", \
-                        "0.048648, 0.059684, 0.087748, 0.16481, 0.38345, 0.98102, 2.5797");
+                    values ("0.046622, 0.058015, 0.087719, 0.16743, 0.38882, 0.99042, 2.5990", \
+                        "0.046658, 0.058035, 0.087712, 0.16742, 0.38882, 0.99049, 2.5992", \
+                        "0.046622, 0.058016, 0.087710, 0.16742, 0.38882, 0.99051, 2.5992", \
+                        "0.046644, 0.058085, 0.087735, 0.16742, 0.38879, 0.99050, 2.5990", \
+                        "0.046884, 0.058243, 0.087791, 0.16742, 0.38883, 0.99043, 2.5992", \
+                        "0.047152, 0.058513, 0.087959, 0.16746, 0.38882, 0.99050, 2.5993", \
+                        "0.052760, 0.063456, 0.091619, 0.16905, 0.38902, 0.99056, 2.5994");
                 }
             }
         }

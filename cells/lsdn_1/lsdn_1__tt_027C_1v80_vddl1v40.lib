@@ -54,7 +54,7 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v40") {
         area : 40.038;
         cell_leakage_power : 0.0044955;
         leakage_power () {
-            value : 0.0040379;
+            value : 0.0040380;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0019477;
-            rise_capacitance : 0.0019471;
-            fall_capacitance : 0.0019482;
+            capacitance : 0.0019250;
+            rise_capacitance : 0.0019254;
+            fall_capacitance : 0.0019246;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.077585;
+            max_capacitance : 0.072102;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072790, 0.085053, 0.11623, 0.19720, 0.41232, 0.98651, 2.5199", \
-                        "0.077528, 0.089738, 0.12102, 0.20214, 0.41726, 0.99144, 2.5248", \
-                        "0.088493, 0.10064, 0.13197, 0.21339, 0.42872, 1.0030, 2.5363", \
-                        "0.10959, 0.12182, 0.15318, 0.23477, 0.45046, 1.0248, 2.5582", \
-                        "0.13659, 0.14907, 0.18085, 0.26336, 0.47924, 1.0538, 2.5872", \
-                        "0.16465, 0.17760, 0.20949, 0.29175, 0.50906, 1.0840, 2.6176", \
-                        "0.16739, 0.18206, 0.21552, 0.29779, 0.51439, 1.0906, 2.6246");
+                    values ("0.075241, 0.087931, 0.12036, 0.20527, 0.43111, 1.0341, 2.6445", \
+                        "0.079902, 0.092610, 0.12522, 0.21021, 0.43608, 1.0391, 2.6494", \
+                        "0.090774, 0.10345, 0.13616, 0.22147, 0.44754, 1.0506, 2.6609", \
+                        "0.11081, 0.12345, 0.15612, 0.24172, 0.46803, 1.0712, 2.6816", \
+                        "0.13640, 0.14926, 0.18229, 0.26848, 0.49501, 1.0984, 2.7088", \
+                        "0.16198, 0.17520, 0.20834, 0.29433, 0.52200, 1.1256, 2.7361", \
+                        "0.16009, 0.17473, 0.20915, 0.29524, 0.52242, 1.1271, 2.7377");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11865, 0.12761, 0.14777, 0.19438, 0.31266, 0.62696, 1.4660", \
-                        "0.12513, 0.13409, 0.15426, 0.20089, 0.31917, 0.63345, 1.4725", \
-                        "0.14219, 0.15114, 0.17129, 0.21794, 0.33627, 0.65051, 1.4896", \
-                        "0.18435, 0.19324, 0.21340, 0.26012, 0.37852, 0.69280, 1.5319", \
-                        "0.28389, 0.29277, 0.31298, 0.35987, 0.47849, 0.79282, 1.6320", \
-                        "0.50379, 0.51349, 0.53499, 0.58293, 0.70176, 1.0162, 1.8553", \
-                        "0.93882, 0.95123, 0.97680, 1.0290, 1.1502, 1.4654, 2.3042");
+                    values ("0.11522, 0.12379, 0.14351, 0.18998, 0.30866, 0.62432, 1.4671", \
+                        "0.12218, 0.13073, 0.15048, 0.19698, 0.31562, 0.63128, 1.4741", \
+                        "0.13971, 0.14827, 0.16801, 0.21452, 0.33323, 0.64887, 1.4916", \
+                        "0.18206, 0.19060, 0.21039, 0.25698, 0.37572, 0.69140, 1.5342", \
+                        "0.28161, 0.29017, 0.31001, 0.35680, 0.47575, 0.79151, 1.6343", \
+                        "0.49930, 0.50865, 0.52976, 0.57768, 0.69687, 1.0127, 1.8555", \
+                        "0.92934, 0.94108, 0.96579, 1.0176, 1.1392, 1.4557, 2.2982");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036397, 0.051930, 0.093994, 0.20694, 0.50849, 1.3137, 3.4639", \
-                        "0.036409, 0.051933, 0.094070, 0.20684, 0.50848, 1.3137, 3.4639", \
-                        "0.036382, 0.051874, 0.093976, 0.20694, 0.50843, 1.3136, 3.4638", \
-                        "0.037327, 0.052670, 0.094139, 0.20693, 0.50851, 1.3137, 3.4639", \
-                        "0.039051, 0.054225, 0.095943, 0.20804, 0.50857, 1.3135, 3.4639", \
-                        "0.042839, 0.056994, 0.097285, 0.20917, 0.51055, 1.3140, 3.4638", \
-                        "0.053456, 0.065906, 0.10259, 0.21071, 0.51143, 1.3163, 3.4642");
+                    values ("0.042616, 0.058975, 0.10320, 0.22160, 0.53836, 1.3843, 3.6431", \
+                        "0.042714, 0.059039, 0.10315, 0.22162, 0.53833, 1.3843, 3.6429", \
+                        "0.042717, 0.059080, 0.10315, 0.22165, 0.53847, 1.3842, 3.6431", \
+                        "0.043481, 0.059503, 0.10330, 0.22172, 0.53851, 1.3843, 3.6430", \
+                        "0.044919, 0.060909, 0.10469, 0.22259, 0.53848, 1.3843, 3.6429", \
+                        "0.048308, 0.063347, 0.10585, 0.22351, 0.53983, 1.3844, 3.6431", \
+                        "0.057879, 0.071066, 0.11037, 0.22469, 0.54068, 1.3861, 3.6432");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027197, 0.035202, 0.055868, 0.11142, 0.26514, 0.68141, 1.7938", \
-                        "0.027251, 0.035196, 0.055836, 0.11141, 0.26510, 0.68133, 1.7937", \
-                        "0.027194, 0.035246, 0.055878, 0.11140, 0.26510, 0.68126, 1.7940", \
-                        "0.027325, 0.035292, 0.055935, 0.11144, 0.26512, 0.68139, 1.7940", \
-                        "0.027546, 0.035519, 0.056104, 0.11147, 0.26512, 0.68139, 1.7937", \
-                        "0.032249, 0.039882, 0.059730, 0.11326, 0.26533, 0.68132, 1.7940", \
-                        "0.046037, 0.053606, 0.072059, 0.12250, 0.27021, 0.68260, 1.7940");
+                    values ("0.030106, 0.038098, 0.058925, 0.11505, 0.27024, 0.69047, 1.8134", \
+                        "0.030136, 0.038111, 0.058919, 0.11505, 0.27027, 0.69034, 1.8135", \
+                        "0.030129, 0.038109, 0.058961, 0.11504, 0.27026, 0.69046, 1.8134", \
+                        "0.030205, 0.038160, 0.059002, 0.11504, 0.27027, 0.69033, 1.8137", \
+                        "0.030348, 0.038359, 0.059044, 0.11510, 0.27023, 0.69046, 1.8133", \
+                        "0.035044, 0.042820, 0.062809, 0.11705, 0.27053, 0.69042, 1.8136", \
+                        "0.048609, 0.055918, 0.074364, 0.12557, 0.27519, 0.69173, 1.8135");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0038034, 0.0046791, 0.0069205, 0.012781, 0.028363, 0.069976, 0.18107", \
-                        "0.0037458, 0.0046183, 0.0068663, 0.012742, 0.028326, 0.069934, 0.18103", \
-                        "0.0036176, 0.0044857, 0.0067430, 0.012639, 0.028241, 0.069842, 0.18095", \
-                        "0.0034479, 0.0043060, 0.0065661, 0.012478, 0.028104, 0.069729, 0.18082", \
-                        "0.0032633, 0.0041217, 0.0063614, 0.012280, 0.027935, 0.069582, 0.18069", \
-                        "0.0031048, 0.0039632, 0.0062000, 0.012113, 0.027781, 0.069455, 0.18058", \
-                        "0.0030104, 0.0038544, 0.0060831, 0.011987, 0.027647, 0.069342, 0.18050");
+                    values ("0.0036537, 0.0045152, 0.0067412, 0.012589, 0.028170, 0.069781, 0.18084", \
+                        "0.0035958, 0.0044566, 0.0066902, 0.012549, 0.028134, 0.069744, 0.18080", \
+                        "0.0034777, 0.0043356, 0.0065790, 0.012462, 0.028060, 0.069674, 0.18073", \
+                        "0.0033295, 0.0041827, 0.0064260, 0.012323, 0.027944, 0.069567, 0.18063", \
+                        "0.0031740, 0.0040230, 0.0062597, 0.012163, 0.027804, 0.069445, 0.18052", \
+                        "0.0030524, 0.0038950, 0.0061262, 0.012025, 0.027676, 0.069338, 0.18043", \
+                        "0.0029694, 0.0038075, 0.0060310, 0.011923, 0.027575, 0.069251, 0.18038");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0077599, 0.0070176, 0.0049262, -0.00085378, -0.016423, -0.058038, -0.16917", \
-                        "0.0076181, 0.0068742, 0.0047841, -0.00099341, -0.016571, -0.058171, -0.16931", \
-                        "0.0074625, 0.0067184, 0.0046269, -0.0011469, -0.016733, -0.058311, -0.16946", \
-                        "0.0073283, 0.0065797, 0.0044702, -0.0012777, -0.016843, -0.058457, -0.16958", \
-                        "0.0071870, 0.0064258, 0.0043320, -0.0014088, -0.016937, -0.058534, -0.16966", \
-                        "0.0070558, 0.0062861, 0.0041879, -0.0015405, -0.017033, -0.058605, -0.16972", \
-                        "0.0069611, 0.0061831, 0.0040722, -0.0016593, -0.017132, -0.058671, -0.16977");
+                    values ("0.0073530, 0.0065865, 0.0044587, -0.0013499, -0.016932, -0.058550, -0.16968", \
+                        "0.0072613, 0.0064946, 0.0043688, -0.0014375, -0.017019, -0.058637, -0.16977", \
+                        "0.0071587, 0.0063913, 0.0042666, -0.0015348, -0.017114, -0.058734, -0.16986", \
+                        "0.0070589, 0.0062880, 0.0041660, -0.0016221, -0.017192, -0.058808, -0.16994", \
+                        "0.0069461, 0.0061722, 0.0040567, -0.0017098, -0.017257, -0.058861, -0.16999", \
+                        "0.0068414, 0.0060622, 0.0039468, -0.0018053, -0.017320, -0.058906, -0.17002", \
+                        "0.0067654, 0.0059795, 0.0038552, -0.0018929, -0.017389, -0.058946, -0.17005");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072790, 0.085053, 0.11623, 0.19720, 0.41232, 0.98651, 2.5199", \
-                        "0.077528, 0.089738, 0.12102, 0.20214, 0.41726, 0.99144, 2.5248", \
-                        "0.088493, 0.10064, 0.13197, 0.21339, 0.42872, 1.0030, 2.5363", \
-                        "0.10959, 0.12182, 0.15318, 0.23477, 0.45046, 1.0248, 2.5582", \
-                        "0.13659, 0.14907, 0.18085, 0.26336, 0.47924, 1.0538, 2.5872", \
-                        "0.16465, 0.17760, 0.20949, 0.29175, 0.50906, 1.0840, 2.6176", \
-                        "0.16739, 0.18206, 0.21552, 0.29779, 0.51439, 1.0906, 2.6246");
+                    values ("0.075241, 0.087931, 0.12036, 0.20527, 0.43111, 1.0341, 2.6445", \
+                        "0.079902, 0.092610, 0.12522, 0.21021, 0.43608, 1.0391, 2.6494", \
+                        "0.090774, 0.10345, 0.13616, 0.22147, 0.44754, 1.0506, 2.6609", \
+                        "0.11081, 0.12345, 0.15612, 0.24172, 0.46803, 1.0712, 2.6816", \
+                        "0.13640, 0.14926, 0.18229, 0.26848, 0.49501, 1.0984, 2.7088", \
+                        "0.16198, 0.17520, 0.20834, 0.29433, 0.52200, 1.1256, 2.7361", \
+                        "0.16009, 0.17473, 0.20915, 0.29524, 0.52242, 1.1271, 2.7377");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11865, 0.12761, 0.14777, 0.19438, 0.31266, 0.62696, 1.4660", \
-                        "0.12513, 0.13409, 0.15426, 0.20089, 0.31917, 0.63345, 1.4725", \
-                        "0.14219, 0.15114, 0.17129, 0.21794, 0.33627, 0.65051, 1.4896", \
-                        "0.18435, 0.19324, 0.21340, 0.26012, 0.37852, 0.69280, 1.5319", \
-                        "0.28389, 0.29277, 0.31298, 0.35987, 0.47849, 0.79282, 1.6320", \
-                        "0.50379, 0.51349, 0.53499, 0.58293, 0.70176, 1.0162, 1.8553", \
-                        "0.93882, 0.95123, 0.97680, 1.0290, 1.1502, 1.4654, 2.3042");
+                    values ("0.11522, 0.12379, 0.14351, 0.18998, 0.30866, 0.62432, 1.4671", \
+                        "0.12218, 0.13073, 0.15048, 0.19698, 0.31562, 0.63128, 1.4741", \
+                        "0.13971, 0.14827, 0.16801, 0.21452, 0.33323, 0.64887, 1.4916", \
+                        "0.18206, 0.19060, 0.21039, 0.25698, 0.37572, 0.69140, 1.5342", \
+                        "0.28161, 0.29017, 0.31001, 0.35680, 0.47575, 0.79151, 1.6343", \
+                        "0.49930, 0.50865, 0.52976, 0.57768, 0.69687, 1.0127, 1.8555", \
+                        "0.92934, 0.94108, 0.96579, 1.0176, 1.1392, 1.4557, 2.2982");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036397, 0.051930, 0.093994, 0.20694, 0.50849, 1.3137, 3.4639", \
-                        "0.036409, 0.051933, 0.094070, 0.20684, 0.50848, 1.3137, 3.4639", \
-                        "0.036382, 0.051874, 0.093976, 0.20694, 0.50843, 1.3136, 3.4638", \
-                        "0.037327, 0.052670, 0.094139, 0.20693, 0.50851, 1.3137, 3.4639", \
-                        "0.039051, 0.054225, 0.095943, 0.20804, 0.50857, 1.3135, 3.4639", \
-                        "0.042839, 0.056994, 0.097285, 0.20917, 0.51055, 1.3140, 3.4638", \
-                        "0.053456, 0.065906, 0.10259, 0.21071, 0.51143, 1.3163, 3.4642");
+                    values ("0.042616, 0.058975, 0.10320, 0.22160, 0.53836, 1.3843, 3.6431", \
+                        "0.042714, 0.059039, 0.10315, 0.22162, 0.53833, 1.3843, 3.6429", \
+                        "0.042717, 0.059080, 0.10315, 0.22165, 0.53847, 1.3842, 3.6431", \
+                        "0.043481, 0.059503, 0.10330, 0.22172, 0.53851, 1.3843, 3.6430", \
+                        "0.044919, 0.060909, 0.10469, 0.22259, 0.53848, 1.3843, 3.6429", \
+                        "0.048308, 0.063347, 0.10585, 0.22351, 0.53983, 1.3844, 3.6431", \
+                        "0.057879, 0.071066, 0.11037, 0.22469, 0.54068, 1.3861, 3.6432");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027197, 0.035202, 0.055868, 0.11142, 0.26514, 0.68141, 1.7938", \
-                        "0.027251, 0.035196, 0.055836, 0.11141, 0.26510, 0.68133, 1.7937", \
-                        "0.027194, 0.035246, 0.055878, 0.11140, 0.26510, 0.68126, 1.7940", \
-                        "0.027325, 0.035292, 0.055935, 0.11144, 0.26512, 0.68139, 1.7940", \
-                        "0.027546, 0.035519, 0.056104, 0.11147, 0.26512, 0.68139, 1.7937", \
-                        "0.032249, 0.039882, 0.059730, 0.11326, 0.26533, 0.68132, 1.7940", \
-                        "0.046037, 0.053606, 0.072059, 0.12250, 0.27021, 0.68260, 1.7940");
+                    values ("0.030106, 0.038098, 0.058925, 0.11505, 0.27024, 0.69047, 1.8134", \
+                        "0.030136, 0.038111, 0.058919, 0.11505, 0.27027, 0.69034, 1.8135", \
+                        "0.030129, 0.038109, 0.058961, 0.11504, 0.27026, 0.69046, 1.8134", \
+                        "0.030205, 0.038160, 0.059002, 0.11504, 0.27027, 0.69033, 1.8137", \
+                        "0.030348, 0.038359, 0.059044, 0.11510, 0.27023, 0.69046, 1.8133", \
+                        "0.035044, 0.042820, 0.062809, 0.11705, 0.27053, 0.69042, 1.8136", \
+                        "0.048609, 0.055918, 0.074364, 0.12557, 0.27519, 0.69173, 1.8135");
                 }
             }
         }

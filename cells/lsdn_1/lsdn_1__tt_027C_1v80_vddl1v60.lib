@@ -54,7 +54,7 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v60") {
         area : 40.038;
         cell_leakage_power : 0.0062964;
         leakage_power () {
-            value : 0.0057294;
+            value : 0.0057295;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020535;
-            rise_capacitance : 0.0020529;
-            fall_capacitance : 0.0020541;
+            capacitance : 0.0020140;
+            rise_capacitance : 0.0020139;
+            fall_capacitance : 0.0020140;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.11250;
+            max_capacitance : 0.10341;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062081, 0.070792, 0.092595, 0.14861, 0.29682, 0.69191, 1.7469", \
-                        "0.066700, 0.075373, 0.097163, 0.15332, 0.30147, 0.69660, 1.7515", \
-                        "0.077518, 0.086112, 0.10788, 0.16417, 0.31248, 0.70771, 1.7626", \
-                        "0.098487, 0.10727, 0.12910, 0.18549, 0.33411, 0.72941, 1.7844", \
-                        "0.12601, 0.13508, 0.15731, 0.21422, 0.36320, 0.75860, 1.8137", \
-                        "0.15420, 0.16434, 0.18748, 0.24428, 0.39366, 0.78971, 1.8449", \
-                        "0.15577, 0.16913, 0.19607, 0.25430, 0.40322, 0.79942, 1.8552");
+                    values ("0.063239, 0.072335, 0.095226, 0.15446, 0.31119, 0.72951, 1.8464", \
+                        "0.067893, 0.076945, 0.099826, 0.15912, 0.31597, 0.73423, 1.8511", \
+                        "0.078738, 0.087704, 0.11066, 0.17010, 0.32709, 0.74545, 1.8624", \
+                        "0.098867, 0.10797, 0.13097, 0.19052, 0.34770, 0.76619, 1.8832", \
+                        "0.12510, 0.13445, 0.15770, 0.21766, 0.37515, 0.79376, 1.9108", \
+                        "0.15112, 0.16128, 0.18528, 0.24521, 0.40310, 0.82214, 1.9393", \
+                        "0.14897, 0.16192, 0.18912, 0.25025, 0.40787, 0.82711, 1.9447");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082798, 0.089921, 0.10603, 0.14340, 0.23858, 0.49141, 1.1664", \
-                        "0.088931, 0.096046, 0.11216, 0.14954, 0.24469, 0.49757, 1.1726", \
-                        "0.10440, 0.11149, 0.12759, 0.16502, 0.26018, 0.51309, 1.1881", \
-                        "0.14177, 0.14882, 0.16492, 0.20247, 0.29784, 0.55071, 1.2257", \
-                        "0.22448, 0.23197, 0.24871, 0.28667, 0.38224, 0.63521, 1.3103", \
-                        "0.37729, 0.38633, 0.40536, 0.44582, 0.54289, 0.79608, 1.4711", \
-                        "0.65449, 0.66697, 0.69163, 0.73791, 0.83718, 1.0914, 1.7669");
+                    values ("0.081439, 0.088313, 0.10413, 0.14147, 0.23704, 0.49113, 1.1696", \
+                        "0.087827, 0.094696, 0.11052, 0.14790, 0.24347, 0.49757, 1.1760", \
+                        "0.10352, 0.11037, 0.12623, 0.16365, 0.25923, 0.51334, 1.1918", \
+                        "0.14102, 0.14784, 0.16374, 0.20128, 0.29703, 0.55117, 1.2296", \
+                        "0.22292, 0.23018, 0.24672, 0.28470, 0.38057, 0.63481, 1.3133", \
+                        "0.37350, 0.38212, 0.40065, 0.44096, 0.53841, 0.79286, 1.4712", \
+                        "0.64695, 0.65856, 0.68225, 0.72782, 0.82730, 1.0828, 1.7617");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026038, 0.036632, 0.065530, 0.14364, 0.35301, 0.91132, 2.4029", \
-                        "0.026069, 0.036619, 0.065532, 0.14369, 0.35301, 0.91151, 2.4030", \
-                        "0.026082, 0.036610, 0.065518, 0.14371, 0.35302, 0.91152, 2.4030", \
-                        "0.027255, 0.037600, 0.065901, 0.14373, 0.35286, 0.91158, 2.4031", \
-                        "0.029683, 0.039620, 0.067442, 0.14482, 0.35341, 0.91153, 2.4032", \
-                        "0.036279, 0.045019, 0.070487, 0.14585, 0.35475, 0.91229, 2.4033", \
-                        "0.051219, 0.059437, 0.080943, 0.14972, 0.35498, 0.91363, 2.4038");
+                    values ("0.030656, 0.041928, 0.072781, 0.15584, 0.37808, 0.97186, 2.5573", \
+                        "0.030668, 0.041895, 0.072677, 0.15567, 0.37814, 0.97173, 2.5573", \
+                        "0.030712, 0.041977, 0.072731, 0.15585, 0.37814, 0.97179, 2.5573", \
+                        "0.031735, 0.042788, 0.073142, 0.15591, 0.37828, 0.97166, 2.5573", \
+                        "0.033883, 0.044465, 0.074290, 0.15674, 0.37857, 0.97193, 2.5569", \
+                        "0.039400, 0.049114, 0.076927, 0.15752, 0.37965, 0.97251, 2.5573", \
+                        "0.053666, 0.062011, 0.086193, 0.16078, 0.38015, 0.97366, 2.5577");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020809, 0.027172, 0.043713, 0.088422, 0.21195, 0.54583, 1.4379", \
-                        "0.020791, 0.027178, 0.043706, 0.088425, 0.21195, 0.54582, 1.4379", \
-                        "0.020808, 0.027190, 0.043733, 0.088420, 0.21194, 0.54579, 1.4377", \
-                        "0.020934, 0.027338, 0.043832, 0.088481, 0.21197, 0.54579, 1.4379", \
-                        "0.023445, 0.029618, 0.045522, 0.089086, 0.21202, 0.54570, 1.4379", \
-                        "0.031414, 0.037286, 0.052468, 0.094137, 0.21428, 0.54607, 1.4378", \
-                        "0.047066, 0.053992, 0.069116, 0.10606, 0.21921, 0.54875, 1.4387");
+                    values ("0.023225, 0.029667, 0.046437, 0.091797, 0.21679, 0.55473, 1.4576", \
+                        "0.023214, 0.029665, 0.046447, 0.091803, 0.21678, 0.55467, 1.4577", \
+                        "0.023256, 0.029678, 0.046465, 0.091805, 0.21676, 0.55461, 1.4578", \
+                        "0.023342, 0.029750, 0.046507, 0.091796, 0.21682, 0.55478, 1.4579", \
+                        "0.025845, 0.032055, 0.048215, 0.092464, 0.21689, 0.55475, 1.4579", \
+                        "0.033409, 0.039341, 0.054667, 0.097221, 0.21912, 0.55509, 1.4579", \
+                        "0.049013, 0.055468, 0.070291, 0.10822, 0.22356, 0.55767, 1.4587");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0051525, 0.0063082, 0.0092747, 0.016964, 0.037344, 0.091703, 0.23685", \
-                        "0.0050341, 0.0061878, 0.0091533, 0.016860, 0.037239, 0.091593, 0.23674", \
-                        "0.0048067, 0.0059541, 0.0089200, 0.016649, 0.037054, 0.091406, 0.23653", \
-                        "0.0045453, 0.0056716, 0.0086342, 0.016379, 0.036817, 0.091211, 0.23636", \
-                        "0.0043292, 0.0054416, 0.0083818, 0.016133, 0.036598, 0.091031, 0.23620", \
-                        "0.0042138, 0.0053209, 0.0082467, 0.015979, 0.036449, 0.090919, 0.23611", \
-                        "0.0042633, 0.0053595, 0.0082684, 0.015983, 0.036456, 0.090929, 0.23616");
+                    values ("0.0049984, 0.0061404, 0.0090817, 0.016753, 0.037119, 0.091476, 0.23662", \
+                        "0.0048936, 0.0060304, 0.0089740, 0.016657, 0.037029, 0.091385, 0.23653", \
+                        "0.0046961, 0.0058236, 0.0087687, 0.016476, 0.036871, 0.091238, 0.23638", \
+                        "0.0044693, 0.0055879, 0.0085275, 0.016251, 0.036675, 0.091058, 0.23621", \
+                        "0.0042839, 0.0053947, 0.0083229, 0.016048, 0.036497, 0.090911, 0.23607", \
+                        "0.0041990, 0.0053008, 0.0082150, 0.015931, 0.036384, 0.090825, 0.23601", \
+                        "0.0042669, 0.0053576, 0.0082585, 0.015959, 0.036407, 0.090868, 0.23608");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0098468, 0.0088862, 0.0061740, -0.0013514, -0.021669, -0.076015, -0.22116", \
-                        "0.0096778, 0.0087153, 0.0060064, -0.0015149, -0.021834, -0.076182, -0.22133", \
-                        "0.0094829, 0.0085185, 0.0058054, -0.0017072, -0.021994, -0.076350, -0.22155", \
-                        "0.0092867, 0.0083008, 0.0055880, -0.0019097, -0.022171, -0.076484, -0.22161", \
-                        "0.0090973, 0.0081024, 0.0053790, -0.0020832, -0.022308, -0.076592, -0.22175", \
-                        "0.0089958, 0.0079831, 0.0052460, -0.0022121, -0.022404, -0.076657, -0.22174", \
-                        "0.0090537, 0.0080252, 0.0052616, -0.0022142, -0.022390, -0.076600, -0.22167");
+                    values ("0.0093377, 0.0083423, 0.0055750, -0.0019988, -0.022341, -0.076697, -0.22184", \
+                        "0.0092262, 0.0082315, 0.0054665, -0.0021023, -0.022444, -0.076799, -0.22195", \
+                        "0.0090934, 0.0080951, 0.0053333, -0.0022249, -0.022559, -0.076912, -0.22206", \
+                        "0.0089376, 0.0079341, 0.0051798, -0.0023502, -0.022658, -0.076999, -0.22214", \
+                        "0.0087946, 0.0077840, 0.0050314, -0.0024700, -0.022742, -0.077054, -0.22219", \
+                        "0.0087237, 0.0077008, 0.0049398, -0.0025521, -0.022786, -0.077070, -0.22218", \
+                        "0.0087986, 0.0077687, 0.0049862, -0.0025156, -0.022730, -0.076978, -0.22207");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062081, 0.070792, 0.092595, 0.14861, 0.29682, 0.69191, 1.7469", \
-                        "0.066700, 0.075373, 0.097163, 0.15332, 0.30147, 0.69660, 1.7515", \
-                        "0.077518, 0.086112, 0.10788, 0.16417, 0.31248, 0.70771, 1.7626", \
-                        "0.098487, 0.10727, 0.12910, 0.18549, 0.33411, 0.72941, 1.7844", \
-                        "0.12601, 0.13508, 0.15731, 0.21422, 0.36320, 0.75860, 1.8137", \
-                        "0.15420, 0.16434, 0.18748, 0.24428, 0.39366, 0.78971, 1.8449", \
-                        "0.15577, 0.16913, 0.19607, 0.25430, 0.40322, 0.79942, 1.8552");
+                    values ("0.063239, 0.072335, 0.095226, 0.15446, 0.31119, 0.72951, 1.8464", \
+                        "0.067893, 0.076945, 0.099826, 0.15912, 0.31597, 0.73423, 1.8511", \
+                        "0.078738, 0.087704, 0.11066, 0.17010, 0.32709, 0.74545, 1.8624", \
+                        "0.098867, 0.10797, 0.13097, 0.19052, 0.34770, 0.76619, 1.8832", \
+                        "0.12510, 0.13445, 0.15770, 0.21766, 0.37515, 0.79376, 1.9108", \
+                        "0.15112, 0.16128, 0.18528, 0.24521, 0.40310, 0.82214, 1.9393", \
+                        "0.14897, 0.16192, 0.18912, 0.25025, 0.40787, 0.82711, 1.9447");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082798, 0.089921, 0.10603, 0.14340, 0.23858, 0.49141, 1.1664", \
-                        "0.088931, 0.096046, 0.11216, 0.14954, 0.24469, 0.49757, 1.1726", \
-                        "0.10440, 0.11149, 0.12759, 0.16502, 0.26018, 0.51309, 1.1881", \
-                        "0.14177, 0.14882, 0.16492, 0.20247, 0.29784, 0.55071, 1.2257", \
-                        "0.22448, 0.23197, 0.24871, 0.28667, 0.38224, 0.63521, 1.3103", \
-                        "0.37729, 0.38633, 0.40536, 0.44582, 0.54289, 0.79608, 1.4711", \
-                        "0.65449, 0.66697, 0.69163, 0.73791, 0.83718, 1.0914, 1.7669");
+                    values ("0.081439, 0.088313, 0.10413, 0.14147, 0.23704, 0.49113, 1.1696", \
+                        "0.087827, 0.094696, 0.11052, 0.14790, 0.24347, 0.49757, 1.1760", \
+                        "0.10352, 0.11037, 0.12623, 0.16365, 0.25923, 0.51334, 1.1918", \
+                        "0.14102, 0.14784, 0.16374, 0.20128, 0.29703, 0.55117, 1.2296", \
+                        "0.22292, 0.23018, 0.24672, 0.28470, 0.38057, 0.63481, 1.3133", \
+                        "0.37350, 0.38212, 0.40065, 0.44096, 0.53841, 0.79286, 1.4712", \
+                        "0.64695, 0.65856, 0.68225, 0.72782, 0.82730, 1.0828, 1.7617");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026038, 0.036632, 0.065530, 0.14364, 0.35301, 0.91132, 2.4029", \
-                        "0.026069, 0.036619, 0.065532, 0.14369, 0.35301, 0.91151, 2.4030", \
-                        "0.026082, 0.036610, 0.065518, 0.14371, 0.35302, 0.91152, 2.4030", \
-                        "0.027255, 0.037600, 0.065901, 0.14373, 0.35286, 0.91158, 2.4031", \
-                        "0.029683, 0.039620, 0.067442, 0.14482, 0.35341, 0.91153, 2.4032", \
-                        "0.036279, 0.045019, 0.070487, 0.14585, 0.35475, 0.91229, 2.4033", \
-                        "0.051219, 0.059437, 0.080943, 0.14972, 0.35498, 0.91363, 2.4038");
+                    values ("0.030656, 0.041928, 0.072781, 0.15584, 0.37808, 0.97186, 2.5573", \
+                        "0.030668, 0.041895, 0.072677, 0.15567, 0.37814, 0.97173, 2.5573", \
+                        "0.030712, 0.041977, 0.072731, 0.15585, 0.37814, 0.97179, 2.5573", \
+                        "0.031735, 0.042788, 0.073142, 0.15591, 0.37828, 0.97166, 2.5573", \
+                        "0.033883, 0.044465, 0.074290, 0.15674, 0.37857, 0.97193, 2.5569", \
+                        "0.039400, 0.049114, 0.076927, 0.15752, 0.37965, 0.97251, 2.5573", \
+                        "0.053666, 0.062011, 0.086193, 0.16078, 0.38015, 0.97366, 2.5577");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020809, 0.027172, 0.043713, 0.088422, 0.21195, 0.54583, 1.4379", \
-                        "0.020791, 0.027178, 0.043706, 0.088425, 0.21195, 0.54582, 1.4379", \
-                        "0.020808, 0.027190, 0.043733, 0.088420, 0.21194, 0.54579, 1.4377", \
-                        "0.020934, 0.027338, 0.043832, 0.088481, 0.21197, 0.54579, 1.4379", \
-                        "0.023445, 0.029618, 0.045522, 0.089086, 0.21202, 0.54570, 1.4379", \
-                        "0.031414, 0.037286, 0.052468, 0.094137, 0.21428, 0.54607, 1.4378", \
-                        "0.047066, 0.053992, 0.069116, 0.10606, 0.21921, 0.54875, 1.4387");
+                    values ("0.023225, 0.029667, 0.046437, 0.091797, 0.21679, 0.55473, 1.4576", \
+                        "0.023214, 0.029665, 0.046447, 0.091803, 0.21678, 0.55467, 1.4577", \
+                        "0.023256, 0.029678, 0.046465, 0.091805, 0.21676, 0.55461, 1.4578", \
+                        "0.023342, 0.029750, 0.046507, 0.091796, 0.21682, 0.55478, 1.4579", \
+                        "0.025845, 0.032055, 0.048215, 0.092464, 0.21689, 0.55475, 1.4579", \
+                        "0.033409, 0.039341, 0.054667, 0.097221, 0.21912, 0.55509, 1.4579", \
+                        "0.049013, 0.055468, 0.070291, 0.10822, 0.22356, 0.55767, 1.4587");
                 }
             }
         }

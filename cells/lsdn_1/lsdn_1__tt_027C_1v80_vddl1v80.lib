@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021660;
-            rise_capacitance : 0.0021661;
-            fall_capacitance : 0.0021660;
+            capacitance : 0.0021119;
+            rise_capacitance : 0.0021120;
+            fall_capacitance : 0.0021118;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14176;
+            max_capacitance : 0.12942;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057383, 0.064441, 0.081909, 0.12637, 0.24347, 0.55526, 1.3876", \
-                        "0.061739, 0.068785, 0.086243, 0.13076, 0.24783, 0.55964, 1.3919", \
-                        "0.072408, 0.079385, 0.096761, 0.14133, 0.25860, 0.57044, 1.4028", \
-                        "0.093562, 0.10071, 0.11823, 0.16284, 0.28028, 0.59218, 1.4245", \
-                        "0.12198, 0.12967, 0.14768, 0.19260, 0.31029, 0.62246, 1.4549", \
-                        "0.15257, 0.16196, 0.18173, 0.22704, 0.34477, 0.65743, 1.4899", \
-                        "0.16778, 0.18047, 0.20555, 0.25419, 0.37172, 0.68420, 1.5173");
+                    values ("0.057866, 0.065262, 0.083663, 0.13077, 0.25517, 0.58644, 1.4712", \
+                        "0.062338, 0.069696, 0.088098, 0.13523, 0.25958, 0.59102, 1.4756", \
+                        "0.073074, 0.080388, 0.098748, 0.14598, 0.27055, 0.60192, 1.4867", \
+                        "0.093586, 0.10098, 0.11948, 0.16676, 0.29143, 0.62300, 1.5077", \
+                        "0.12088, 0.12871, 0.14754, 0.19509, 0.32010, 0.65170, 1.5365", \
+                        "0.14992, 0.15908, 0.17932, 0.22722, 0.35219, 0.68431, 1.5692", \
+                        "0.16264, 0.17481, 0.19964, 0.25020, 0.37524, 0.70721, 1.5925");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065141, 0.071258, 0.085150, 0.11746, 0.19973, 0.41830, 1.0017", \
-                        "0.070460, 0.076573, 0.090463, 0.12279, 0.20509, 0.42369, 1.0071", \
-                        "0.083712, 0.089780, 0.10366, 0.13605, 0.21843, 0.43700, 1.0205", \
-                        "0.11469, 0.12081, 0.13477, 0.16732, 0.24983, 0.46854, 1.0520", \
-                        "0.17000, 0.17698, 0.19220, 0.22609, 0.30918, 0.52787, 1.1114", \
-                        "0.25803, 0.26695, 0.28509, 0.32149, 0.40577, 0.62548, 1.2089", \
-                        "0.39886, 0.41071, 0.43444, 0.47775, 0.56506, 0.78463, 1.3691");
+                    values ("0.064562, 0.070474, 0.084143, 0.11645, 0.19913, 0.41888, 1.0055", \
+                        "0.070048, 0.075962, 0.089648, 0.12198, 0.20467, 0.42439, 1.0110", \
+                        "0.083485, 0.089360, 0.10306, 0.13547, 0.21823, 0.43800, 1.0246", \
+                        "0.11443, 0.12038, 0.13419, 0.16676, 0.24967, 0.46948, 1.0562", \
+                        "0.16884, 0.17551, 0.19047, 0.22435, 0.30779, 0.52769, 1.1144", \
+                        "0.25566, 0.26401, 0.28145, 0.31755, 0.40214, 0.62303, 1.2096", \
+                        "0.39494, 0.40600, 0.42864, 0.47091, 0.55826, 0.77900, 1.3667");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021514, 0.029773, 0.052440, 0.11439, 0.28098, 0.72526, 1.9119", \
-                        "0.021528, 0.029766, 0.052408, 0.11446, 0.28080, 0.72532, 1.9122", \
-                        "0.021569, 0.029847, 0.052439, 0.11443, 0.28085, 0.72520, 1.9118", \
-                        "0.023034, 0.030969, 0.053043, 0.11452, 0.28092, 0.72509, 1.9120", \
-                        "0.026652, 0.033987, 0.054887, 0.11560, 0.28144, 0.72543, 1.9122", \
-                        "0.034944, 0.041710, 0.060065, 0.11711, 0.28230, 0.72609, 1.9123", \
-                        "0.049625, 0.057131, 0.073870, 0.12402, 0.28314, 0.72715, 1.9133");
+                    values ("0.025190, 0.034153, 0.058599, 0.12497, 0.30339, 0.77945, 2.0505", \
+                        "0.025251, 0.034154, 0.058596, 0.12505, 0.30319, 0.77928, 2.0508", \
+                        "0.025270, 0.034199, 0.058553, 0.12499, 0.30347, 0.77947, 2.0506", \
+                        "0.026496, 0.035156, 0.059053, 0.12497, 0.30328, 0.77945, 2.0507", \
+                        "0.029664, 0.037634, 0.060551, 0.12598, 0.30361, 0.77957, 2.0507", \
+                        "0.037043, 0.044334, 0.064883, 0.12723, 0.30462, 0.77989, 2.0508", \
+                        "0.051168, 0.058608, 0.077062, 0.13261, 0.30520, 0.78046, 2.0511");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017522, 0.022983, 0.037269, 0.075916, 0.18259, 0.47068, 1.2404", \
-                        "0.017522, 0.023004, 0.037272, 0.075904, 0.18258, 0.47065, 1.2403", \
-                        "0.017582, 0.023036, 0.037322, 0.075909, 0.18256, 0.47058, 1.2404", \
-                        "0.018237, 0.023581, 0.037649, 0.076040, 0.18260, 0.47061, 1.2403", \
-                        "0.022809, 0.027920, 0.041327, 0.078524, 0.18326, 0.47067, 1.2404", \
-                        "0.031594, 0.036971, 0.049578, 0.083733, 0.18589, 0.47187, 1.2402", \
-                        "0.045571, 0.052307, 0.066291, 0.097413, 0.19115, 0.47355, 1.2418");
+                    values ("0.019639, 0.025184, 0.039770, 0.079077, 0.18722, 0.47950, 1.2605", \
+                        "0.019664, 0.025198, 0.039768, 0.079081, 0.18722, 0.47963, 1.2608", \
+                        "0.019688, 0.025217, 0.039792, 0.079070, 0.18726, 0.47961, 1.2608", \
+                        "0.020295, 0.025747, 0.040078, 0.079172, 0.18722, 0.47957, 1.2607", \
+                        "0.024680, 0.029811, 0.043574, 0.081643, 0.18801, 0.47951, 1.2607", \
+                        "0.033415, 0.038616, 0.051232, 0.086361, 0.19049, 0.48081, 1.2607", \
+                        "0.047173, 0.053406, 0.066951, 0.098857, 0.19515, 0.48223, 1.2622");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0066125, 0.0080836, 0.011871, 0.021659, 0.047465, 0.11629, 0.30000", \
-                        "0.0064114, 0.0078759, 0.011659, 0.021457, 0.047271, 0.11610, 0.29980", \
-                        "0.0061007, 0.0075526, 0.011320, 0.021134, 0.046971, 0.11583, 0.29949", \
-                        "0.0058112, 0.0072355, 0.010979, 0.020805, 0.046698, 0.11557, 0.29928", \
-                        "0.0056895, 0.0070896, 0.010810, 0.020635, 0.046563, 0.11548, 0.29922", \
-                        "0.0059522, 0.0073346, 0.011020, 0.020806, 0.046739, 0.11567, 0.29947", \
-                        "0.0071038, 0.0084639, 0.012107, 0.021842, 0.047756, 0.11672, 0.30055");
+                    values ("0.0064688, 0.0079230, 0.011678, 0.021429, 0.047218, 0.11603, 0.29974", \
+                        "0.0062972, 0.0077451, 0.011496, 0.021257, 0.047052, 0.11587, 0.29957", \
+                        "0.0060334, 0.0074631, 0.011204, 0.020986, 0.046813, 0.11565, 0.29935", \
+                        "0.0057817, 0.0071997, 0.010922, 0.020718, 0.046583, 0.11544, 0.29917", \
+                        "0.0056995, 0.0070987, 0.010803, 0.020593, 0.046481, 0.11539, 0.29912", \
+                        "0.0059796, 0.0073601, 0.011035, 0.020804, 0.046709, 0.11562, 0.29940", \
+                        "0.0071385, 0.0084926, 0.012126, 0.021836, 0.047717, 0.11665, 0.30045");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012196, 0.010983, 0.0075668, -0.0019293, -0.027623, -0.096393, -0.28009", \
-                        "0.011991, 0.010779, 0.0073664, -0.0021265, -0.027817, -0.096589, -0.28026", \
-                        "0.011753, 0.010519, 0.0071057, -0.0023656, -0.028031, -0.096792, -0.28048", \
-                        "0.011516, 0.010266, 0.0068421, -0.0025964, -0.028218, -0.096913, -0.28060", \
-                        "0.011437, 0.010169, 0.0067127, -0.0027014, -0.028264, -0.096932, -0.28056", \
-                        "0.011733, 0.010430, 0.0069343, -0.0025037, -0.028028, -0.096645, -0.28026", \
-                        "0.012880, 0.011543, 0.0080011, -0.0014898, -0.027019, -0.095602, -0.27917");
+                    values ("0.011571, 0.010312, 0.0068182, -0.0027523, -0.028487, -0.097273, -0.28097", \
+                        "0.011433, 0.010174, 0.0066829, -0.0028794, -0.028610, -0.097395, -0.28109", \
+                        "0.011256, 0.0099915, 0.0065067, -0.0030334, -0.028746, -0.097522, -0.28122", \
+                        "0.011084, 0.0098090, 0.0063326, -0.0031679, -0.028837, -0.097591, -0.28128", \
+                        "0.011059, 0.0097700, 0.0062798, -0.0032009, -0.028822, -0.097539, -0.28121", \
+                        "0.011386, 0.010071, 0.0065530, -0.0029346, -0.028524, -0.097206, -0.28086", \
+                        "0.012561, 0.011221, 0.0076615, -0.0018619, -0.027455, -0.096116, -0.27975");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_027C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057383, 0.064441, 0.081909, 0.12637, 0.24347, 0.55526, 1.3876", \
-                        "0.061739, 0.068785, 0.086243, 0.13076, 0.24783, 0.55964, 1.3919", \
-                        "0.072408, 0.079385, 0.096761, 0.14133, 0.25860, 0.57044, 1.4028", \
-                        "0.093562, 0.10071, 0.11823, 0.16284, 0.28028, 0.59218, 1.4245", \
-                        "0.12198, 0.12967, 0.14768, 0.19260, 0.31029, 0.62246, 1.4549", \
-                        "0.15257, 0.16196, 0.18173, 0.22704, 0.34477, 0.65743, 1.4899", \
-                        "0.16778, 0.18047, 0.20555, 0.25419, 0.37172, 0.68420, 1.5173");
+                    values ("0.057866, 0.065262, 0.083663, 0.13077, 0.25517, 0.58644, 1.4712", \
+                        "0.062338, 0.069696, 0.088098, 0.13523, 0.25958, 0.59102, 1.4756", \
+                        "0.073074, 0.080388, 0.098748, 0.14598, 0.27055, 0.60192, 1.4867", \
+                        "0.093586, 0.10098, 0.11948, 0.16676, 0.29143, 0.62300, 1.5077", \
+                        "0.12088, 0.12871, 0.14754, 0.19509, 0.32010, 0.65170, 1.5365", \
+                        "0.14992, 0.15908, 0.17932, 0.22722, 0.35219, 0.68431, 1.5692", \
+                        "0.16264, 0.17481, 0.19964, 0.25020, 0.37524, 0.70721, 1.5925");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065141, 0.071258, 0.085150, 0.11746, 0.19973, 0.41830, 1.0017", \
-                        "0.070460, 0.076573, 0.090463, 0.12279, 0.20509, 0.42369, 1.0071", \
-                        "0.083712, 0.089780, 0.10366, 0.13605, 0.21843, 0.43700, 1.0205", \
-                        "0.11469, 0.12081, 0.13477, 0.16732, 0.24983, 0.46854, 1.0520", \
-                        "0.17000, 0.17698, 0.19220, 0.22609, 0.30918, 0.52787, 1.1114", \
-                        "0.25803, 0.26695, 0.28509, 0.32149, 0.40577, 0.62548, 1.2089", \
-                        "0.39886, 0.41071, 0.43444, 0.47775, 0.56506, 0.78463, 1.3691");
+                    values ("0.064562, 0.070474, 0.084143, 0.11645, 0.19913, 0.41888, 1.0055", \
+                        "0.070048, 0.075962, 0.089648, 0.12198, 0.20467, 0.42439, 1.0110", \
+                        "0.083485, 0.089360, 0.10306, 0.13547, 0.21823, 0.43800, 1.0246", \
+                        "0.11443, 0.12038, 0.13419, 0.16676, 0.24967, 0.46948, 1.0562", \
+                        "0.16884, 0.17551, 0.19047, 0.22435, 0.30779, 0.52769, 1.1144", \
+                        "0.25566, 0.26401, 0.28145, 0.31755, 0.40214, 0.62303, 1.2096", \
+                        "0.39494, 0.40600, 0.42864, 0.47091, 0.55826, 0.77900, 1.3667");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021514, 0.029773, 0.052440, 0.11439, 0.28098, 0.72526, 1.9119", \
-                        "0.021528, 0.029766, 0.052408, 0.11446, 0.28080, 0.72532, 1.9122", \
-                        "0.021569, 0.029847, 0.052439, 0.11443, 0.28085, 0.72520, 1.9118", \
-                        "0.023034, 0.030969, 0.053043, 0.11452, 0.28092, 0.72509, 1.9120", \
-                        "0.026652, 0.033987, 0.054887, 0.11560, 0.28144, 0.72543, 1.9122", \
-                        "0.034944, 0.041710, 0.060065, 0.11711, 0.28230, 0.72609, 1.9123", \
-                        "0.049625, 0.057131, 0.073870, 0.12402, 0.28314, 0.72715, 1.9133");
+                    values ("0.025190, 0.034153, 0.058599, 0.12497, 0.30339, 0.77945, 2.0505", \
+                        "0.025251, 0.034154, 0.058596, 0.12505, 0.30319, 0.77928, 2.0508", \
+                        "0.025270, 0.034199, 0.058553, 0.12499, 0.30347, 0.77947, 2.0506", \
+                        "0.026496, 0.035156, 0.059053, 0.12497, 0.30328, 0.77945, 2.0507", \
+                        "0.029664, 0.037634, 0.060551, 0.12598, 0.30361, 0.77957, 2.0507", \
+                        "0.037043, 0.044334, 0.064883, 0.12723, 0.30462, 0.77989, 2.0508", \
+                        "0.051168, 0.058608, 0.077062, 0.13261, 0.30520, 0.78046, 2.0511");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017522, 0.022983, 0.037269, 0.075916, 0.18259, 0.47068, 1.2404", \
-                        "0.017522, 0.023004, 0.037272, 0.075904, 0.18258, 0.47065, 1.2403", \
-                        "0.017582, 0.023036, 0.037322, 0.075909, 0.18256, 0.47058, 1.2404", \
-                        "0.018237, 0.023581, 0.037649, 0.076040, 0.18260, 0.47061, 1.2403", \
-                        "0.022809, 0.027920, 0.041327, 0.078524, 0.18326, 0.47067, 1.2404", \
-                        "0.031594, 0.036971, 0.049578, 0.083733, 0.18589, 0.47187, 1.2402", \
-                        "0.045571, 0.052307, 0.066291, 0.097413, 0.19115, 0.47355, 1.2418");
+                    values ("0.019639, 0.025184, 0.039770, 0.079077, 0.18722, 0.47950, 1.2605", \
+                        "0.019664, 0.025198, 0.039768, 0.079081, 0.18722, 0.47963, 1.2608", \
+                        "0.019688, 0.025217, 0.039792, 0.079070, 0.18726, 0.47961, 1.2608", \
+                        "0.020295, 0.025747, 0.040078, 0.079172, 0.18722, 0.47957, 1.2607", \
+                        "0.024680, 0.029811, 0.043574, 0.081643, 0.18801, 0.47951, 1.2607", \
+                        "0.033415, 0.038616, 0.051232, 0.086361, 0.19049, 0.48081, 1.2607", \
+                        "0.047173, 0.053406, 0.066951, 0.098857, 0.19515, 0.48223, 1.2622");
                 }
             }
         }

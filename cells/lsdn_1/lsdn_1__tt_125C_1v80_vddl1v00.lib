@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018316;
-            rise_capacitance : 0.0018289;
-            fall_capacitance : 0.0018343;
+            capacitance : 0.0018409;
+            rise_capacitance : 0.0018412;
+            fall_capacitance : 0.0018406;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.035734;
+            max_capacitance : 0.033842;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11816, 0.14294, 0.20743, 0.37875, 0.83634, 2.0586, 5.3227", \
-                        "0.12273, 0.14762, 0.21236, 0.38372, 0.84120, 2.0634, 5.3275", \
-                        "0.13263, 0.15786, 0.22309, 0.39481, 0.85230, 2.0744, 5.3384", \
-                        "0.15086, 0.17620, 0.24192, 0.41420, 0.87189, 2.0940, 5.3579", \
-                        "0.16929, 0.19547, 0.26286, 0.43568, 0.89388, 2.1161, 5.3800", \
-                        "0.17599, 0.20207, 0.26913, 0.44458, 0.90449, 2.1269, 5.3908", \
-                        "0.12954, 0.15616, 0.22330, 0.39807, 0.85994, 2.0846, 5.3485");
+                    values ("0.12323, 0.14835, 0.21438, 0.39025, 0.86043, 2.1166, 5.4712", \
+                        "0.12741, 0.15272, 0.21910, 0.39513, 0.86529, 2.1214, 5.4760", \
+                        "0.13679, 0.16254, 0.22939, 0.40575, 0.87597, 2.1320, 5.4866", \
+                        "0.15344, 0.17922, 0.24651, 0.42342, 0.89388, 2.1499, 5.5044", \
+                        "0.17022, 0.19660, 0.26514, 0.44250, 0.91331, 2.1695, 5.5240", \
+                        "0.17422, 0.20048, 0.26874, 0.44804, 0.92021, 2.1765, 5.5311", \
+                        "0.12232, 0.14906, 0.21737, 0.39608, 0.86984, 2.1279, 5.4823");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.29301, 0.31429, 0.36290, 0.47750, 0.77206, 1.5557, 3.6482", \
-                        "0.29695, 0.31822, 0.36683, 0.48144, 0.77603, 1.5598, 3.6523", \
-                        "0.31204, 0.33326, 0.38179, 0.49642, 0.79105, 1.5748, 3.6672", \
-                        "0.35546, 0.37661, 0.42509, 0.53978, 0.83437, 1.6182, 3.7106", \
-                        "0.46284, 0.48391, 0.53243, 0.64724, 0.94195, 1.7258, 3.8182", \
-                        "0.71566, 0.73659, 0.78509, 0.90024, 1.1953, 1.9793, 4.0717", \
-                        "1.3003, 1.3215, 1.3703, 1.4860, 1.7817, 2.5660, 4.6585");
+                    values ("0.27812, 0.29828, 0.34546, 0.45923, 0.75406, 1.5395, 3.6367", \
+                        "0.28355, 0.30373, 0.35090, 0.46473, 0.75962, 1.5451, 3.6424", \
+                        "0.30033, 0.32044, 0.36767, 0.48151, 0.77635, 1.5618, 3.6592", \
+                        "0.34494, 0.36502, 0.41218, 0.52609, 0.82101, 1.6065, 3.7037", \
+                        "0.45293, 0.47297, 0.52022, 0.63429, 0.92929, 1.7147, 3.8120", \
+                        "0.70589, 0.72590, 0.77324, 0.88757, 1.1829, 1.9685, 4.0658", \
+                        "1.2884, 1.3088, 1.3566, 1.4715, 1.7674, 2.5533, 4.6506");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.077858, 0.11148, 0.20103, 0.44045, 1.0800, 2.7878, 7.3485", \
-                        "0.078189, 0.11171, 0.20112, 0.44038, 1.0800, 2.7879, 7.3484", \
-                        "0.078087, 0.11171, 0.20114, 0.44043, 1.0799, 2.7879, 7.3485", \
-                        "0.078318, 0.11179, 0.20106, 0.44048, 1.0800, 2.7879, 7.3484", \
-                        "0.081499, 0.11508, 0.20349, 0.44086, 1.0800, 2.7879, 7.3484", \
-                        "0.082859, 0.11573, 0.20546, 0.44518, 1.0818, 2.7879, 7.3485", \
-                        "0.089540, 0.12037, 0.20722, 0.44617, 1.0862, 2.7903, 7.3485");
+                    values ("0.089387, 0.12356, 0.21548, 0.46129, 1.1181, 2.8720, 7.5558", \
+                        "0.089285, 0.12372, 0.21552, 0.46125, 1.1181, 2.8721, 7.5558", \
+                        "0.089315, 0.12359, 0.21554, 0.46136, 1.1181, 2.8720, 7.5558", \
+                        "0.089336, 0.12365, 0.21557, 0.46123, 1.1181, 2.8721, 7.5558", \
+                        "0.092016, 0.12656, 0.21763, 0.46172, 1.1181, 2.8721, 7.5557", \
+                        "0.093597, 0.12717, 0.21889, 0.46479, 1.1195, 2.8721, 7.5559", \
+                        "0.099415, 0.13140, 0.22053, 0.46572, 1.1228, 2.8739, 7.5559");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069043, 0.088878, 0.14130, 0.28401, 0.67667, 1.7344, 4.5605", \
-                        "0.068751, 0.088897, 0.14137, 0.28414, 0.67659, 1.7344, 4.5605", \
-                        "0.068804, 0.088884, 0.14132, 0.28400, 0.67662, 1.7344, 4.5605", \
-                        "0.068843, 0.088895, 0.14140, 0.28415, 0.67659, 1.7345, 4.5604", \
-                        "0.069007, 0.089038, 0.14147, 0.28414, 0.67670, 1.7345, 4.5605", \
-                        "0.069375, 0.089399, 0.14167, 0.28418, 0.67668, 1.7344, 4.5606", \
-                        "0.071554, 0.091008, 0.14280, 0.28442, 0.67683, 1.7346, 4.5605");
+                    values ("0.074401, 0.094157, 0.14671, 0.29011, 0.68445, 1.7464, 4.5832", \
+                        "0.074408, 0.094263, 0.14671, 0.29010, 0.68444, 1.7464, 4.5831", \
+                        "0.074464, 0.094256, 0.14668, 0.29002, 0.68444, 1.7463, 4.5831", \
+                        "0.074356, 0.094291, 0.14670, 0.29014, 0.68443, 1.7463, 4.5832", \
+                        "0.074464, 0.094294, 0.14668, 0.29002, 0.68438, 1.7464, 4.5831", \
+                        "0.074957, 0.094521, 0.14697, 0.29006, 0.68440, 1.7464, 4.5832", \
+                        "0.077599, 0.096768, 0.14832, 0.29058, 0.68452, 1.7465, 4.5832");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0017155, 0.0021398, 0.0032527, 0.0062233, 0.014171, 0.034952, 0.084541", \
-                        "0.0016997, 0.0021279, 0.0032475, 0.0062192, 0.014161, 0.034948, 0.084551", \
-                        "0.0016617, 0.0020975, 0.0032269, 0.0062049, 0.014147, 0.034939, 0.084575", \
-                        "0.0016108, 0.0020394, 0.0031824, 0.0061669, 0.014116, 0.034925, 0.084652", \
-                        "0.0015178, 0.0019592, 0.0030964, 0.0060986, 0.014058, 0.034913, 0.084910", \
-                        "0.0014219, 0.0018561, 0.0029987, 0.0060060, 0.013977, 0.034946, 0.085615", \
-                        "0.0013365, 0.0017690, 0.0029076, 0.0059173, 0.013897, 0.035024, 0.087162");
+                    values ("0.0015966, 0.0020173, 0.0031283, 0.0060969, 0.014039, 0.034692, 0.083093", \
+                        "0.0015776, 0.0020028, 0.0031197, 0.0060907, 0.014032, 0.034689, 0.083106", \
+                        "0.0015410, 0.0019715, 0.0030981, 0.0060760, 0.014019, 0.034683, 0.083138", \
+                        "0.0014896, 0.0019220, 0.0030560, 0.0060444, 0.013991, 0.034678, 0.083239", \
+                        "0.0014176, 0.0018502, 0.0029890, 0.0059859, 0.013943, 0.034691, 0.083549", \
+                        "0.0013375, 0.0017696, 0.0029072, 0.0059084, 0.013875, 0.034759, 0.084369", \
+                        "0.0012687, 0.0016975, 0.0028334, 0.0058354, 0.013811, 0.034893, 0.086158");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0045366, 0.0041596, 0.0030954, 0.00014506, -0.0078034, -0.029037, -0.085737", \
-                        "0.0044312, 0.0040537, 0.0029895, 0.000051218, -0.0079120, -0.029140, -0.085840", \
-                        "0.0043254, 0.0039246, 0.0028618, -0.000076987, -0.0080110, -0.029258, -0.085958", \
-                        "0.0042227, 0.0038377, 0.0027793, -0.00017144, -0.0081162, -0.029351, -0.086039", \
-                        "0.0041564, 0.0037676, 0.0027025, -0.00024449, -0.0081766, -0.029421, -0.086114", \
-                        "0.0040868, 0.0036958, 0.0026287, -0.00030981, -0.0082331, -0.029461, -0.086167", \
-                        "0.0040111, 0.0036197, 0.0025480, -0.00037806, -0.0082885, -0.029504, -0.086195");
+                    values ("0.0043011, 0.0039112, 0.0028289, -0.00013171, -0.0080821, -0.029317, -0.086017", \
+                        "0.0042308, 0.0038432, 0.0027603, -0.00019910, -0.0081487, -0.029383, -0.086083", \
+                        "0.0041558, 0.0037657, 0.0026840, -0.00027632, -0.0082250, -0.029460, -0.086160", \
+                        "0.0040901, 0.0036992, 0.0026190, -0.00033979, -0.0082872, -0.029522, -0.086222", \
+                        "0.0040385, 0.0036464, 0.0025655, -0.00038832, -0.0083329, -0.029567, -0.086265", \
+                        "0.0039832, 0.0035883, 0.0025076, -0.00043655, -0.0083692, -0.029597, -0.086297", \
+                        "0.0039229, 0.0035257, 0.0024461, -0.00048931, -0.0084080, -0.029627, -0.086320");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11816, 0.14294, 0.20743, 0.37875, 0.83634, 2.0586, 5.3227", \
-                        "0.12273, 0.14762, 0.21236, 0.38372, 0.84120, 2.0634, 5.3275", \
-                        "0.13263, 0.15786, 0.22309, 0.39481, 0.85230, 2.0744, 5.3384", \
-                        "0.15086, 0.17620, 0.24192, 0.41420, 0.87189, 2.0940, 5.3579", \
-                        "0.16929, 0.19547, 0.26286, 0.43568, 0.89388, 2.1161, 5.3800", \
-                        "0.17599, 0.20207, 0.26913, 0.44458, 0.90449, 2.1269, 5.3908", \
-                        "0.12954, 0.15616, 0.22330, 0.39807, 0.85994, 2.0846, 5.3485");
+                    values ("0.12323, 0.14835, 0.21438, 0.39025, 0.86043, 2.1166, 5.4712", \
+                        "0.12741, 0.15272, 0.21910, 0.39513, 0.86529, 2.1214, 5.4760", \
+                        "0.13679, 0.16254, 0.22939, 0.40575, 0.87597, 2.1320, 5.4866", \
+                        "0.15344, 0.17922, 0.24651, 0.42342, 0.89388, 2.1499, 5.5044", \
+                        "0.17022, 0.19660, 0.26514, 0.44250, 0.91331, 2.1695, 5.5240", \
+                        "0.17422, 0.20048, 0.26874, 0.44804, 0.92021, 2.1765, 5.5311", \
+                        "0.12232, 0.14906, 0.21737, 0.39608, 0.86984, 2.1279, 5.4823");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.29301, 0.31429, 0.36290, 0.47750, 0.77206, 1.5557, 3.6482", \
-                        "0.29695, 0.31822, 0.36683, 0.48144, 0.77603, 1.5598, 3.6523", \
-                        "0.31204, 0.33326, 0.38179, 0.49642, 0.79105, 1.5748, 3.6672", \
-                        "0.35546, 0.37661, 0.42509, 0.53978, 0.83437, 1.6182, 3.7106", \
-                        "0.46284, 0.48391, 0.53243, 0.64724, 0.94195, 1.7258, 3.8182", \
-                        "0.71566, 0.73659, 0.78509, 0.90024, 1.1953, 1.9793, 4.0717", \
-                        "1.3003, 1.3215, 1.3703, 1.4860, 1.7817, 2.5660, 4.6585");
+                    values ("0.27812, 0.29828, 0.34546, 0.45923, 0.75406, 1.5395, 3.6367", \
+                        "0.28355, 0.30373, 0.35090, 0.46473, 0.75962, 1.5451, 3.6424", \
+                        "0.30033, 0.32044, 0.36767, 0.48151, 0.77635, 1.5618, 3.6592", \
+                        "0.34494, 0.36502, 0.41218, 0.52609, 0.82101, 1.6065, 3.7037", \
+                        "0.45293, 0.47297, 0.52022, 0.63429, 0.92929, 1.7147, 3.8120", \
+                        "0.70589, 0.72590, 0.77324, 0.88757, 1.1829, 1.9685, 4.0658", \
+                        "1.2884, 1.3088, 1.3566, 1.4715, 1.7674, 2.5533, 4.6506");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.077858, 0.11148, 0.20103, 0.44045, 1.0800, 2.7878, 7.3485", \
-                        "0.078189, 0.11171, 0.20112, 0.44038, 1.0800, 2.7879, 7.3484", \
-                        "0.078087, 0.11171, 0.20114, 0.44043, 1.0799, 2.7879, 7.3485", \
-                        "0.078318, 0.11179, 0.20106, 0.44048, 1.0800, 2.7879, 7.3484", \
-                        "0.081499, 0.11508, 0.20349, 0.44086, 1.0800, 2.7879, 7.3484", \
-                        "0.082859, 0.11573, 0.20546, 0.44518, 1.0818, 2.7879, 7.3485", \
-                        "0.089540, 0.12037, 0.20722, 0.44617, 1.0862, 2.7903, 7.3485");
+                    values ("0.089387, 0.12356, 0.21548, 0.46129, 1.1181, 2.8720, 7.5558", \
+                        "0.089285, 0.12372, 0.21552, 0.46125, 1.1181, 2.8721, 7.5558", \
+                        "0.089315, 0.12359, 0.21554, 0.46136, 1.1181, 2.8720, 7.5558", \
+                        "0.089336, 0.12365, 0.21557, 0.46123, 1.1181, 2.8721, 7.5558", \
+                        "0.092016, 0.12656, 0.21763, 0.46172, 1.1181, 2.8721, 7.5557", \
+                        "0.093597, 0.12717, 0.21889, 0.46479, 1.1195, 2.8721, 7.5559", \
+                        "0.099415, 0.13140, 0.22053, 0.46572, 1.1228, 2.8739, 7.5559");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069043, 0.088878, 0.14130, 0.28401, 0.67667, 1.7344, 4.5605", \
-                        "0.068751, 0.088897, 0.14137, 0.28414, 0.67659, 1.7344, 4.5605", \
-                        "0.068804, 0.088884, 0.14132, 0.28400, 0.67662, 1.7344, 4.5605", \
-                        "0.068843, 0.088895, 0.14140, 0.28415, 0.67659, 1.7345, 4.5604", \
-                        "0.069007, 0.089038, 0.14147, 0.28414, 0.67670, 1.7345, 4.5605", \
-                        "0.069375, 0.089399, 0.14167, 0.28418, 0.67668, 1.7344, 4.5606", \
-                        "0.071554, 0.091008, 0.14280, 0.28442, 0.67683, 1.7346, 4.5605");
+                    values ("0.074401, 0.094157, 0.14671, 0.29011, 0.68445, 1.7464, 4.5832", \
+                        "0.074408, 0.094263, 0.14671, 0.29010, 0.68444, 1.7464, 4.5831", \
+                        "0.074464, 0.094256, 0.14668, 0.29002, 0.68444, 1.7463, 4.5831", \
+                        "0.074356, 0.094291, 0.14670, 0.29014, 0.68443, 1.7463, 4.5832", \
+                        "0.074464, 0.094294, 0.14668, 0.29002, 0.68438, 1.7464, 4.5831", \
+                        "0.074957, 0.094521, 0.14697, 0.29006, 0.68440, 1.7464, 4.5832", \
+                        "0.077599, 0.096768, 0.14832, 0.29058, 0.68452, 1.7465, 4.5832");
                 }
             }
         }

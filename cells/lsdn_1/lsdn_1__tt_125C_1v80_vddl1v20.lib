@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0019182;
-            rise_capacitance : 0.0019178;
-            fall_capacitance : 0.0019185;
+            capacitance : 0.0019103;
+            rise_capacitance : 0.0019106;
+            fall_capacitance : 0.0019100;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.067413;
+            max_capacitance : 0.063092;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081757, 0.095602, 0.13061, 0.22207, 0.46564, 1.1161, 2.8532", \
-                        "0.086182, 0.10006, 0.13517, 0.22674, 0.47031, 1.1208, 2.8578", \
-                        "0.096261, 0.11004, 0.14537, 0.23734, 0.48104, 1.1315, 2.8685", \
-                        "0.11449, 0.12843, 0.16397, 0.25624, 0.50019, 1.1507, 2.8878", \
-                        "0.13345, 0.14785, 0.18416, 0.27776, 0.52209, 1.1728, 2.9098", \
-                        "0.14195, 0.15696, 0.19358, 0.28723, 0.53366, 1.1847, 2.9218", \
-                        "0.096810, 0.11395, 0.15268, 0.24656, 0.49231, 1.1456, 2.8830");
+                    values ("0.084148, 0.098281, 0.13446, 0.22958, 0.48318, 1.1605, 2.9693", \
+                        "0.088477, 0.10269, 0.13903, 0.23425, 0.48787, 1.1652, 2.9740", \
+                        "0.098226, 0.11252, 0.14910, 0.24469, 0.49845, 1.1758, 2.9846", \
+                        "0.11526, 0.12954, 0.16639, 0.26224, 0.51621, 1.1937, 3.0025", \
+                        "0.13280, 0.14741, 0.18481, 0.28174, 0.53600, 1.2135, 3.0224", \
+                        "0.13870, 0.15385, 0.19148, 0.28843, 0.54433, 1.2221, 3.0310", \
+                        "0.088798, 0.10574, 0.14513, 0.24233, 0.49783, 1.1774, 2.9864");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15324, 0.16578, 0.19430, 0.26120, 0.43259, 0.88834, 2.1051", \
-                        "0.15918, 0.17168, 0.20022, 0.26715, 0.43850, 0.89426, 2.1111", \
-                        "0.17551, 0.18803, 0.21654, 0.28349, 0.45488, 0.91066, 2.1274", \
-                        "0.21709, 0.22956, 0.25805, 0.32505, 0.49657, 0.95236, 2.1691", \
-                        "0.31647, 0.32882, 0.35734, 0.42457, 0.59631, 1.0523, 2.2690", \
-                        "0.54249, 0.55540, 0.58454, 0.65228, 0.82437, 1.2806, 2.4974", \
-                        "0.99212, 1.0076, 1.0410, 1.1134, 1.2885, 1.7445, 2.9612");
+                    values ("0.14840, 0.16037, 0.18820, 0.25477, 0.42650, 0.88370, 2.1046", \
+                        "0.15492, 0.16692, 0.19475, 0.26133, 0.43310, 0.89033, 2.1112", \
+                        "0.17196, 0.18394, 0.21179, 0.27843, 0.45017, 0.90740, 2.1282", \
+                        "0.21395, 0.22590, 0.25376, 0.32049, 0.49235, 0.94958, 2.1704", \
+                        "0.31334, 0.32524, 0.35320, 0.42016, 0.59221, 1.0496, 2.2705", \
+                        "0.53739, 0.54997, 0.57866, 0.64615, 0.81855, 1.2761, 2.4971", \
+                        "0.98099, 0.99578, 1.0284, 1.1002, 1.2756, 1.7331, 2.9539");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043229, 0.061077, 0.10906, 0.23846, 0.58398, 1.5069, 3.9712", \
-                        "0.043248, 0.061089, 0.10922, 0.23843, 0.58409, 1.5069, 3.9713", \
-                        "0.043258, 0.060921, 0.10927, 0.23854, 0.58412, 1.5068, 3.9714", \
-                        "0.044445, 0.061825, 0.10931, 0.23850, 0.58412, 1.5070, 3.9713", \
-                        "0.046655, 0.064089, 0.11193, 0.24018, 0.58419, 1.5070, 3.9713", \
-                        "0.051187, 0.067567, 0.11340, 0.24164, 0.58679, 1.5071, 3.9713", \
-                        "0.063501, 0.078085, 0.12007, 0.24362, 0.58825, 1.5103, 3.9716");
+                    values ("0.050037, 0.068649, 0.11879, 0.25365, 0.61373, 1.5760, 4.1452", \
+                        "0.050090, 0.068672, 0.11877, 0.25346, 0.61384, 1.5759, 4.1451", \
+                        "0.050124, 0.068664, 0.11887, 0.25353, 0.61373, 1.5759, 4.1452", \
+                        "0.050936, 0.069347, 0.11885, 0.25362, 0.61390, 1.5760, 4.1451", \
+                        "0.053023, 0.070989, 0.12097, 0.25494, 0.61384, 1.5760, 4.1451", \
+                        "0.057032, 0.074246, 0.12242, 0.25611, 0.61584, 1.5761, 4.1451", \
+                        "0.068482, 0.083781, 0.12816, 0.25782, 0.61697, 1.5786, 4.1456");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038364, 0.050075, 0.080495, 0.16290, 0.39002, 1.0021, 2.6374", \
-                        "0.038479, 0.050074, 0.080490, 0.16295, 0.39001, 1.0020, 2.6377", \
-                        "0.038406, 0.050070, 0.080477, 0.16291, 0.39003, 1.0022, 2.6376", \
-                        "0.038441, 0.050149, 0.080547, 0.16293, 0.38993, 1.0022, 2.6376", \
-                        "0.038734, 0.050372, 0.080714, 0.16300, 0.38998, 1.0022, 2.6375", \
-                        "0.042089, 0.053284, 0.082558, 0.16356, 0.38995, 1.0022, 2.6376", \
-                        "0.055649, 0.066716, 0.095297, 0.17322, 0.39419, 1.0025, 2.6376");
+                    values ("0.042290, 0.053964, 0.084522, 0.16757, 0.39628, 1.0128, 2.6601", \
+                        "0.042320, 0.053969, 0.084458, 0.16762, 0.39627, 1.0130, 2.6601", \
+                        "0.042363, 0.053971, 0.084475, 0.16756, 0.39637, 1.0130, 2.6600", \
+                        "0.042437, 0.054028, 0.084562, 0.16764, 0.39639, 1.0129, 2.6602", \
+                        "0.042532, 0.054175, 0.084613, 0.16766, 0.39638, 1.0131, 2.6603", \
+                        "0.046223, 0.057372, 0.086838, 0.16828, 0.39645, 1.0131, 2.6603", \
+                        "0.059204, 0.070262, 0.098673, 0.17751, 0.40050, 1.0133, 2.6600");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0027670, 0.0034020, 0.0050323, 0.0093226, 0.020769, 0.051338, 0.13280", \
-                        "0.0027240, 0.0033626, 0.0050005, 0.0092952, 0.020738, 0.051308, 0.13277", \
-                        "0.0026243, 0.0032680, 0.0049191, 0.0092262, 0.020684, 0.051250, 0.13271", \
-                        "0.0024940, 0.0031285, 0.0047891, 0.0091224, 0.020584, 0.051158, 0.13262", \
-                        "0.0023327, 0.0029667, 0.0046203, 0.0089613, 0.020454, 0.051036, 0.13252", \
-                        "0.0022076, 0.0028344, 0.0044836, 0.0088303, 0.020329, 0.050934, 0.13246", \
-                        "0.0021406, 0.0027642, 0.0044047, 0.0087474, 0.020254, 0.050873, 0.13246");
+                    values ("0.0026351, 0.0032601, 0.0048821, 0.0091669, 0.020611, 0.051175, 0.13252", \
+                        "0.0025926, 0.0032203, 0.0048490, 0.0091402, 0.020586, 0.051149, 0.13249", \
+                        "0.0025030, 0.0031335, 0.0047752, 0.0090817, 0.020534, 0.051099, 0.13244", \
+                        "0.0023841, 0.0030138, 0.0046612, 0.0089839, 0.020449, 0.051017, 0.13237", \
+                        "0.0022512, 0.0028789, 0.0045256, 0.0088561, 0.020339, 0.050919, 0.13229", \
+                        "0.0021476, 0.0027704, 0.0044124, 0.0087469, 0.020240, 0.050836, 0.13227", \
+                        "0.0020987, 0.0027179, 0.0043542, 0.0086867, 0.020187, 0.050797, 0.13232");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0061550, 0.0056188, 0.0040944, -0.00014092, -0.011576, -0.042148, -0.12379", \
-                        "0.0060265, 0.0054992, 0.0039694, -0.00026518, -0.011718, -0.042273, -0.12392", \
-                        "0.0058910, 0.0053475, 0.0038233, -0.00041354, -0.011843, -0.042416, -0.12402", \
-                        "0.0057634, 0.0052241, 0.0036864, -0.00053501, -0.011955, -0.042531, -0.12418", \
-                        "0.0056488, 0.0050954, 0.0035683, -0.00064408, -0.012060, -0.042614, -0.12425", \
-                        "0.0055345, 0.0049746, 0.0034421, -0.00075654, -0.012137, -0.042675, -0.12431", \
-                        "0.0054712, 0.0049018, 0.0033647, -0.00083375, -0.012193, -0.042709, -0.12432");
+                    values ("0.0058434, 0.0052868, 0.0037346, -0.00052434, -0.011969, -0.042543, -0.12419", \
+                        "0.0057596, 0.0052036, 0.0036522, -0.00060463, -0.012049, -0.042623, -0.12427", \
+                        "0.0056627, 0.0051059, 0.0035554, -0.00069862, -0.012141, -0.042716, -0.12436", \
+                        "0.0055726, 0.0050137, 0.0034635, -0.00078310, -0.012219, -0.042793, -0.12444", \
+                        "0.0054799, 0.0049166, 0.0033690, -0.00086230, -0.012283, -0.042847, -0.12449", \
+                        "0.0053901, 0.0048225, 0.0032759, -0.00094130, -0.012338, -0.042885, -0.12452", \
+                        "0.0053451, 0.0047739, 0.0032210, -0.00099232, -0.012369, -0.042898, -0.12452");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081757, 0.095602, 0.13061, 0.22207, 0.46564, 1.1161, 2.8532", \
-                        "0.086182, 0.10006, 0.13517, 0.22674, 0.47031, 1.1208, 2.8578", \
-                        "0.096261, 0.11004, 0.14537, 0.23734, 0.48104, 1.1315, 2.8685", \
-                        "0.11449, 0.12843, 0.16397, 0.25624, 0.50019, 1.1507, 2.8878", \
-                        "0.13345, 0.14785, 0.18416, 0.27776, 0.52209, 1.1728, 2.9098", \
-                        "0.14195, 0.15696, 0.19358, 0.28723, 0.53366, 1.1847, 2.9218", \
-                        "0.096810, 0.11395, 0.15268, 0.24656, 0.49231, 1.1456, 2.8830");
+                    values ("0.084148, 0.098281, 0.13446, 0.22958, 0.48318, 1.1605, 2.9693", \
+                        "0.088477, 0.10269, 0.13903, 0.23425, 0.48787, 1.1652, 2.9740", \
+                        "0.098226, 0.11252, 0.14910, 0.24469, 0.49845, 1.1758, 2.9846", \
+                        "0.11526, 0.12954, 0.16639, 0.26224, 0.51621, 1.1937, 3.0025", \
+                        "0.13280, 0.14741, 0.18481, 0.28174, 0.53600, 1.2135, 3.0224", \
+                        "0.13870, 0.15385, 0.19148, 0.28843, 0.54433, 1.2221, 3.0310", \
+                        "0.088798, 0.10574, 0.14513, 0.24233, 0.49783, 1.1774, 2.9864");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15324, 0.16578, 0.19430, 0.26120, 0.43259, 0.88834, 2.1051", \
-                        "0.15918, 0.17168, 0.20022, 0.26715, 0.43850, 0.89426, 2.1111", \
-                        "0.17551, 0.18803, 0.21654, 0.28349, 0.45488, 0.91066, 2.1274", \
-                        "0.21709, 0.22956, 0.25805, 0.32505, 0.49657, 0.95236, 2.1691", \
-                        "0.31647, 0.32882, 0.35734, 0.42457, 0.59631, 1.0523, 2.2690", \
-                        "0.54249, 0.55540, 0.58454, 0.65228, 0.82437, 1.2806, 2.4974", \
-                        "0.99212, 1.0076, 1.0410, 1.1134, 1.2885, 1.7445, 2.9612");
+                    values ("0.14840, 0.16037, 0.18820, 0.25477, 0.42650, 0.88370, 2.1046", \
+                        "0.15492, 0.16692, 0.19475, 0.26133, 0.43310, 0.89033, 2.1112", \
+                        "0.17196, 0.18394, 0.21179, 0.27843, 0.45017, 0.90740, 2.1282", \
+                        "0.21395, 0.22590, 0.25376, 0.32049, 0.49235, 0.94958, 2.1704", \
+                        "0.31334, 0.32524, 0.35320, 0.42016, 0.59221, 1.0496, 2.2705", \
+                        "0.53739, 0.54997, 0.57866, 0.64615, 0.81855, 1.2761, 2.4971", \
+                        "0.98099, 0.99578, 1.0284, 1.1002, 1.2756, 1.7331, 2.9539");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043229, 0.061077, 0.10906, 0.23846, 0.58398, 1.5069, 3.9712", \
-                        "0.043248, 0.061089, 0.10922, 0.23843, 0.58409, 1.5069, 3.9713", \
-                        "0.043258, 0.060921, 0.10927, 0.23854, 0.58412, 1.5068, 3.9714", \
-                        "0.044445, 0.061825, 0.10931, 0.23850, 0.58412, 1.5070, 3.9713", \
-                        "0.046655, 0.064089, 0.11193, 0.24018, 0.58419, 1.5070, 3.9713", \
-                        "0.051187, 0.067567, 0.11340, 0.24164, 0.58679, 1.5071, 3.9713", \
-                        "0.063501, 0.078085, 0.12007, 0.24362, 0.58825, 1.5103, 3.9716");
+                    values ("0.050037, 0.068649, 0.11879, 0.25365, 0.61373, 1.5760, 4.1452", \
+                        "0.050090, 0.068672, 0.11877, 0.25346, 0.61384, 1.5759, 4.1451", \
+                        "0.050124, 0.068664, 0.11887, 0.25353, 0.61373, 1.5759, 4.1452", \
+                        "0.050936, 0.069347, 0.11885, 0.25362, 0.61390, 1.5760, 4.1451", \
+                        "0.053023, 0.070989, 0.12097, 0.25494, 0.61384, 1.5760, 4.1451", \
+                        "0.057032, 0.074246, 0.12242, 0.25611, 0.61584, 1.5761, 4.1451", \
+                        "0.068482, 0.083781, 0.12816, 0.25782, 0.61697, 1.5786, 4.1456");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038364, 0.050075, 0.080495, 0.16290, 0.39002, 1.0021, 2.6374", \
-                        "0.038479, 0.050074, 0.080490, 0.16295, 0.39001, 1.0020, 2.6377", \
-                        "0.038406, 0.050070, 0.080477, 0.16291, 0.39003, 1.0022, 2.6376", \
-                        "0.038441, 0.050149, 0.080547, 0.16293, 0.38993, 1.0022, 2.6376", \
-                        "0.038734, 0.050372, 0.080714, 0.16300, 0.38998, 1.0022, 2.6375", \
-                        "0.042089, 0.053284, 0.082558, 0.16356, 0.38995, 1.0022, 2.6376", \
-                        "0.055649, 0.066716, 0.095297, 0.17322, 0.39419, 1.0025, 2.6376");
+                    values ("0.042290, 0.053964, 0.084522, 0.16757, 0.39628, 1.0128, 2.6601", \
+                        "0.042320, 0.053969, 0.084458, 0.16762, 0.39627, 1.0130, 2.6601", \
+                        "0.042363, 0.053971, 0.084475, 0.16756, 0.39637, 1.0130, 2.6600", \
+                        "0.042437, 0.054028, 0.084562, 0.16764, 0.39639, 1.0129, 2.6602", \
+                        "0.042532, 0.054175, 0.084613, 0.16766, 0.39638, 1.0131, 2.6603", \
+                        "0.046223, 0.057372, 0.086838, 0.16828, 0.39645, 1.0131, 2.6603", \
+                        "0.059204, 0.070262, 0.098673, 0.17751, 0.40050, 1.0133, 2.6600");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020201;
-            rise_capacitance : 0.0020209;
-            fall_capacitance : 0.0020193;
+            capacitance : 0.0019969;
+            rise_capacitance : 0.0019972;
+            fall_capacitance : 0.0019966;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.099996;
+            max_capacitance : 0.092453;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068275, 0.077970, 0.10200, 0.16379, 0.32753, 0.76429, 1.9305", \
-                        "0.072552, 0.082227, 0.10633, 0.16819, 0.33193, 0.76867, 1.9349", \
-                        "0.082514, 0.092152, 0.11630, 0.17839, 0.34226, 0.77900, 1.9453", \
-                        "0.10071, 0.11063, 0.13497, 0.19729, 0.36133, 0.79827, 1.9645", \
-                        "0.12074, 0.13108, 0.15605, 0.21931, 0.38396, 0.82097, 1.9873", \
-                        "0.13099, 0.14254, 0.16872, 0.23206, 0.39751, 0.83541, 2.0017", \
-                        "0.090544, 0.10559, 0.13596, 0.20127, 0.36638, 0.80474, 1.9720");
+                    values ("0.069349, 0.079354, 0.10444, 0.16928, 0.34148, 0.80090, 2.0276", \
+                        "0.073650, 0.083666, 0.10881, 0.17372, 0.34593, 0.80536, 2.0321", \
+                        "0.083559, 0.093520, 0.11874, 0.18398, 0.35625, 0.81573, 2.0425", \
+                        "0.10077, 0.11100, 0.13637, 0.20169, 0.37429, 0.83385, 2.0607", \
+                        "0.11952, 0.12999, 0.15592, 0.22202, 0.39495, 0.85465, 2.0815", \
+                        "0.12753, 0.13901, 0.16589, 0.23214, 0.40576, 0.86604, 2.0929", \
+                        "0.083486, 0.097918, 0.12841, 0.19637, 0.36983, 0.83049, 2.0582");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10200, 0.11127, 0.13239, 0.18196, 0.30899, 0.64679, 1.5484", \
-                        "0.10796, 0.11721, 0.13836, 0.18793, 0.31496, 0.65272, 1.5543", \
-                        "0.12330, 0.13253, 0.15365, 0.20327, 0.33034, 0.66810, 1.5697", \
-                        "0.16095, 0.17012, 0.19122, 0.24098, 0.36822, 0.70610, 1.6078", \
-                        "0.24765, 0.25699, 0.27833, 0.32840, 0.45591, 0.79393, 1.6957", \
-                        "0.41188, 0.42280, 0.44662, 0.49937, 0.62821, 0.96631, 1.8681", \
-                        "0.71101, 0.72505, 0.75382, 0.81156, 0.94289, 1.2832, 2.1846");
+                    values ("0.10013, 0.10905, 0.12975, 0.17918, 0.30658, 0.64563, 1.5510", \
+                        "0.10640, 0.11532, 0.13605, 0.18550, 0.31293, 0.65198, 1.5574", \
+                        "0.12207, 0.13096, 0.15168, 0.20120, 0.32865, 0.66771, 1.5731", \
+                        "0.15987, 0.16874, 0.18950, 0.23918, 0.36680, 0.70593, 1.6113", \
+                        "0.24592, 0.25499, 0.27604, 0.32602, 0.45387, 0.79318, 1.6986", \
+                        "0.40744, 0.41785, 0.44122, 0.49375, 0.62299, 0.96234, 1.8678", \
+                        "0.70234, 0.71555, 0.74324, 0.80034, 0.93177, 1.2733, 2.1785");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030527, 0.042312, 0.074758, 0.16241, 0.39706, 1.0238, 2.6974", \
-                        "0.030462, 0.042367, 0.074778, 0.16243, 0.39703, 1.0238, 2.6971", \
-                        "0.030563, 0.042402, 0.074731, 0.16246, 0.39694, 1.0237, 2.6971", \
-                        "0.032142, 0.043621, 0.075326, 0.16223, 0.39707, 1.0235, 2.6974", \
-                        "0.035087, 0.046271, 0.077391, 0.16417, 0.39760, 1.0238, 2.6973", \
-                        "0.042216, 0.052283, 0.081119, 0.16552, 0.39958, 1.0248, 2.6972", \
-                        "0.059426, 0.068277, 0.093181, 0.17021, 0.40021, 1.0265, 2.6987");
+                    values ("0.035414, 0.048073, 0.082285, 0.17505, 0.42280, 1.0849, 2.8531", \
+                        "0.035549, 0.048062, 0.082287, 0.17504, 0.42283, 1.0850, 2.8529", \
+                        "0.035527, 0.048146, 0.082322, 0.17488, 0.42265, 1.0850, 2.8532", \
+                        "0.036912, 0.049154, 0.082826, 0.17498, 0.42287, 1.0848, 2.8532", \
+                        "0.039458, 0.051268, 0.084543, 0.17614, 0.42328, 1.0848, 2.8533", \
+                        "0.045910, 0.056753, 0.087680, 0.17727, 0.42457, 1.0856, 2.8532", \
+                        "0.061876, 0.071325, 0.098276, 0.18162, 0.42539, 1.0873, 2.8538");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027487, 0.036045, 0.058530, 0.11968, 0.28776, 0.74103, 1.9513", \
-                        "0.027451, 0.036074, 0.058553, 0.11969, 0.28776, 0.74087, 1.9511", \
-                        "0.027544, 0.036076, 0.058542, 0.11969, 0.28775, 0.74089, 1.9514", \
-                        "0.027671, 0.036215, 0.058675, 0.11969, 0.28772, 0.74082, 1.9515", \
-                        "0.029232, 0.037523, 0.059442, 0.11992, 0.28779, 0.74079, 1.9515", \
-                        "0.037059, 0.045338, 0.066748, 0.12524, 0.28950, 0.74089, 1.9516", \
-                        "0.053253, 0.061557, 0.081746, 0.13568, 0.29507, 0.74400, 1.9517");
+                    values ("0.030616, 0.039281, 0.061984, 0.12379, 0.29364, 0.75129, 1.9744", \
+                        "0.030649, 0.039255, 0.061956, 0.12378, 0.29366, 0.75140, 1.9743", \
+                        "0.030611, 0.039265, 0.061984, 0.12374, 0.29365, 0.75145, 1.9744", \
+                        "0.030720, 0.039372, 0.062026, 0.12374, 0.29366, 0.75150, 1.9744", \
+                        "0.032440, 0.040737, 0.062820, 0.12398, 0.29355, 0.75149, 1.9746", \
+                        "0.039980, 0.048093, 0.069706, 0.12918, 0.29547, 0.75135, 1.9746", \
+                        "0.055426, 0.063491, 0.083539, 0.13871, 0.30050, 0.75440, 1.9748");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0039608, 0.0048464, 0.0071039, 0.012974, 0.028559, 0.070180, 0.18130", \
-                        "0.0038732, 0.0047641, 0.0070195, 0.012897, 0.028489, 0.070090, 0.18123", \
-                        "0.0036976, 0.0045816, 0.0068451, 0.012746, 0.028353, 0.069972, 0.18113", \
-                        "0.0034751, 0.0043437, 0.0066150, 0.012538, 0.028177, 0.069794, 0.18093", \
-                        "0.0032954, 0.0041562, 0.0064131, 0.012341, 0.028003, 0.069660, 0.18079", \
-                        "0.0032394, 0.0040882, 0.0063324, 0.012257, 0.027923, 0.069604, 0.18075", \
-                        "0.0034313, 0.0042678, 0.0064953, 0.012399, 0.028069, 0.069771, 0.18095");
+                    values ("0.0038216, 0.0046932, 0.0069316, 0.012789, 0.028376, 0.069990, 0.18110", \
+                        "0.0037406, 0.0046112, 0.0068553, 0.012721, 0.028310, 0.069924, 0.18103", \
+                        "0.0035831, 0.0044493, 0.0067028, 0.012590, 0.028194, 0.069812, 0.18092", \
+                        "0.0033937, 0.0042549, 0.0065104, 0.012416, 0.028041, 0.069670, 0.18078", \
+                        "0.0032435, 0.0040944, 0.0063452, 0.012259, 0.027906, 0.069555, 0.18068", \
+                        "0.0032121, 0.0040563, 0.0062920, 0.012202, 0.027860, 0.069531, 0.18067", \
+                        "0.0034188, 0.0042528, 0.0064717, 0.012369, 0.028020, 0.069713, 0.18088");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0080463, 0.0073180, 0.0052473, -0.00049541, -0.016051, -0.057654, -0.16877", \
-                        "0.0078946, 0.0071670, 0.0051045, -0.00064367, -0.016174, -0.057802, -0.16893", \
-                        "0.0077188, 0.0069860, 0.0049212, -0.00082120, -0.016356, -0.057974, -0.16910", \
-                        "0.0075521, 0.0068007, 0.0047348, -0.00098474, -0.016512, -0.058126, -0.16923", \
-                        "0.0073911, 0.0066375, 0.0045656, -0.0011454, -0.016628, -0.058187, -0.16931", \
-                        "0.0073498, 0.0065796, 0.0044902, -0.0012087, -0.016663, -0.058196, -0.16929", \
-                        "0.0075596, 0.0067672, 0.0046526, -0.0010655, -0.016503, -0.058006, -0.16907");
+                    values ("0.0076420, 0.0068866, 0.0047797, -0.0010093, -0.016580, -0.058194, -0.16932", \
+                        "0.0075401, 0.0067849, 0.0046796, -0.0011057, -0.016675, -0.058288, -0.16942", \
+                        "0.0074160, 0.0066591, 0.0045546, -0.0012233, -0.016790, -0.058400, -0.16953", \
+                        "0.0072859, 0.0065236, 0.0044226, -0.0013376, -0.016884, -0.058488, -0.16961", \
+                        "0.0071673, 0.0063981, 0.0042991, -0.0014342, -0.016951, -0.058531, -0.16965", \
+                        "0.0071528, 0.0063736, 0.0042664, -0.0014598, -0.016946, -0.058501, -0.16960", \
+                        "0.0073802, 0.0065847, 0.0044584, -0.0012800, -0.016750, -0.058282, -0.16937");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068275, 0.077970, 0.10200, 0.16379, 0.32753, 0.76429, 1.9305", \
-                        "0.072552, 0.082227, 0.10633, 0.16819, 0.33193, 0.76867, 1.9349", \
-                        "0.082514, 0.092152, 0.11630, 0.17839, 0.34226, 0.77900, 1.9453", \
-                        "0.10071, 0.11063, 0.13497, 0.19729, 0.36133, 0.79827, 1.9645", \
-                        "0.12074, 0.13108, 0.15605, 0.21931, 0.38396, 0.82097, 1.9873", \
-                        "0.13099, 0.14254, 0.16872, 0.23206, 0.39751, 0.83541, 2.0017", \
-                        "0.090544, 0.10559, 0.13596, 0.20127, 0.36638, 0.80474, 1.9720");
+                    values ("0.069349, 0.079354, 0.10444, 0.16928, 0.34148, 0.80090, 2.0276", \
+                        "0.073650, 0.083666, 0.10881, 0.17372, 0.34593, 0.80536, 2.0321", \
+                        "0.083559, 0.093520, 0.11874, 0.18398, 0.35625, 0.81573, 2.0425", \
+                        "0.10077, 0.11100, 0.13637, 0.20169, 0.37429, 0.83385, 2.0607", \
+                        "0.11952, 0.12999, 0.15592, 0.22202, 0.39495, 0.85465, 2.0815", \
+                        "0.12753, 0.13901, 0.16589, 0.23214, 0.40576, 0.86604, 2.0929", \
+                        "0.083486, 0.097918, 0.12841, 0.19637, 0.36983, 0.83049, 2.0582");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10200, 0.11127, 0.13239, 0.18196, 0.30899, 0.64679, 1.5484", \
-                        "0.10796, 0.11721, 0.13836, 0.18793, 0.31496, 0.65272, 1.5543", \
-                        "0.12330, 0.13253, 0.15365, 0.20327, 0.33034, 0.66810, 1.5697", \
-                        "0.16095, 0.17012, 0.19122, 0.24098, 0.36822, 0.70610, 1.6078", \
-                        "0.24765, 0.25699, 0.27833, 0.32840, 0.45591, 0.79393, 1.6957", \
-                        "0.41188, 0.42280, 0.44662, 0.49937, 0.62821, 0.96631, 1.8681", \
-                        "0.71101, 0.72505, 0.75382, 0.81156, 0.94289, 1.2832, 2.1846");
+                    values ("0.10013, 0.10905, 0.12975, 0.17918, 0.30658, 0.64563, 1.5510", \
+                        "0.10640, 0.11532, 0.13605, 0.18550, 0.31293, 0.65198, 1.5574", \
+                        "0.12207, 0.13096, 0.15168, 0.20120, 0.32865, 0.66771, 1.5731", \
+                        "0.15987, 0.16874, 0.18950, 0.23918, 0.36680, 0.70593, 1.6113", \
+                        "0.24592, 0.25499, 0.27604, 0.32602, 0.45387, 0.79318, 1.6986", \
+                        "0.40744, 0.41785, 0.44122, 0.49375, 0.62299, 0.96234, 1.8678", \
+                        "0.70234, 0.71555, 0.74324, 0.80034, 0.93177, 1.2733, 2.1785");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030527, 0.042312, 0.074758, 0.16241, 0.39706, 1.0238, 2.6974", \
-                        "0.030462, 0.042367, 0.074778, 0.16243, 0.39703, 1.0238, 2.6971", \
-                        "0.030563, 0.042402, 0.074731, 0.16246, 0.39694, 1.0237, 2.6971", \
-                        "0.032142, 0.043621, 0.075326, 0.16223, 0.39707, 1.0235, 2.6974", \
-                        "0.035087, 0.046271, 0.077391, 0.16417, 0.39760, 1.0238, 2.6973", \
-                        "0.042216, 0.052283, 0.081119, 0.16552, 0.39958, 1.0248, 2.6972", \
-                        "0.059426, 0.068277, 0.093181, 0.17021, 0.40021, 1.0265, 2.6987");
+                    values ("0.035414, 0.048073, 0.082285, 0.17505, 0.42280, 1.0849, 2.8531", \
+                        "0.035549, 0.048062, 0.082287, 0.17504, 0.42283, 1.0850, 2.8529", \
+                        "0.035527, 0.048146, 0.082322, 0.17488, 0.42265, 1.0850, 2.8532", \
+                        "0.036912, 0.049154, 0.082826, 0.17498, 0.42287, 1.0848, 2.8532", \
+                        "0.039458, 0.051268, 0.084543, 0.17614, 0.42328, 1.0848, 2.8533", \
+                        "0.045910, 0.056753, 0.087680, 0.17727, 0.42457, 1.0856, 2.8532", \
+                        "0.061876, 0.071325, 0.098276, 0.18162, 0.42539, 1.0873, 2.8538");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027487, 0.036045, 0.058530, 0.11968, 0.28776, 0.74103, 1.9513", \
-                        "0.027451, 0.036074, 0.058553, 0.11969, 0.28776, 0.74087, 1.9511", \
-                        "0.027544, 0.036076, 0.058542, 0.11969, 0.28775, 0.74089, 1.9514", \
-                        "0.027671, 0.036215, 0.058675, 0.11969, 0.28772, 0.74082, 1.9515", \
-                        "0.029232, 0.037523, 0.059442, 0.11992, 0.28779, 0.74079, 1.9515", \
-                        "0.037059, 0.045338, 0.066748, 0.12524, 0.28950, 0.74089, 1.9516", \
-                        "0.053253, 0.061557, 0.081746, 0.13568, 0.29507, 0.74400, 1.9517");
+                    values ("0.030616, 0.039281, 0.061984, 0.12379, 0.29364, 0.75129, 1.9744", \
+                        "0.030649, 0.039255, 0.061956, 0.12378, 0.29366, 0.75140, 1.9743", \
+                        "0.030611, 0.039265, 0.061984, 0.12374, 0.29365, 0.75145, 1.9744", \
+                        "0.030720, 0.039372, 0.062026, 0.12374, 0.29366, 0.75150, 1.9744", \
+                        "0.032440, 0.040737, 0.062820, 0.12398, 0.29355, 0.75149, 1.9746", \
+                        "0.039980, 0.048093, 0.069706, 0.12918, 0.29547, 0.75135, 1.9746", \
+                        "0.055426, 0.063491, 0.083539, 0.13871, 0.30050, 0.75440, 1.9748");
                 }
             }
         }

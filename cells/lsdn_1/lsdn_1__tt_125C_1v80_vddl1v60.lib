@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021315;
-            rise_capacitance : 0.0021315;
-            fall_capacitance : 0.0021314;
+            capacitance : 0.0020927;
+            rise_capacitance : 0.0020927;
+            fall_capacitance : 0.0020927;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12990;
+            max_capacitance : 0.11892;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062091, 0.069877, 0.088756, 0.13646, 0.26218, 0.59713, 1.4915", \
-                        "0.066178, 0.073915, 0.092822, 0.14055, 0.26628, 0.60126, 1.4956", \
-                        "0.076023, 0.083703, 0.10257, 0.15044, 0.27634, 0.61135, 1.5056", \
-                        "0.094605, 0.10255, 0.12170, 0.16970, 0.29578, 0.63090, 1.5252", \
-                        "0.11637, 0.12493, 0.14477, 0.19343, 0.32009, 0.65530, 1.5497", \
-                        "0.13187, 0.14215, 0.16397, 0.21334, 0.34018, 0.67628, 1.5706", \
-                        "0.11349, 0.12747, 0.15478, 0.20803, 0.33519, 0.67136, 1.5666");
+                    values ("0.062510, 0.070552, 0.090348, 0.14076, 0.27383, 0.62857, 1.5757", \
+                        "0.066645, 0.074664, 0.094486, 0.14495, 0.27805, 0.63270, 1.5798", \
+                        "0.076569, 0.084505, 0.10434, 0.15490, 0.28816, 0.64295, 1.5901", \
+                        "0.094391, 0.10254, 0.12258, 0.17328, 0.30672, 0.66158, 1.6087", \
+                        "0.11502, 0.12366, 0.14424, 0.19547, 0.32930, 0.68430, 1.6315", \
+                        "0.12888, 0.13896, 0.16115, 0.21298, 0.34709, 0.70269, 1.6498", \
+                        "0.10817, 0.12148, 0.14843, 0.20348, 0.33795, 0.69367, 1.6416");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.077369, 0.084976, 0.10241, 0.14343, 0.24861, 0.52809, 1.2741", \
-                        "0.082736, 0.090342, 0.10779, 0.14882, 0.25399, 0.53350, 1.2795", \
-                        "0.096281, 0.10385, 0.12127, 0.16237, 0.26761, 0.54715, 1.2931", \
-                        "0.12886, 0.13639, 0.15384, 0.19509, 0.30056, 0.58017, 1.3263", \
-                        "0.19141, 0.19973, 0.21843, 0.26091, 0.36666, 0.64640, 1.3925", \
-                        "0.29419, 0.30421, 0.32542, 0.37045, 0.47795, 0.75843, 1.5044", \
-                        "0.46757, 0.48061, 0.50707, 0.55763, 0.66753, 0.94880, 1.6958");
+                    values ("0.076620, 0.083974, 0.10112, 0.14205, 0.24755, 0.52830, 1.2778", \
+                        "0.082181, 0.089540, 0.10669, 0.14766, 0.25317, 0.53394, 1.2834", \
+                        "0.095911, 0.10325, 0.12043, 0.16146, 0.26709, 0.54782, 1.2973", \
+                        "0.12852, 0.13585, 0.15308, 0.19430, 0.30007, 0.58094, 1.3305", \
+                        "0.18995, 0.19799, 0.21642, 0.25891, 0.36492, 0.64586, 1.3954", \
+                        "0.29119, 0.30068, 0.32126, 0.36597, 0.47374, 0.75536, 1.5049", \
+                        "0.46307, 0.47529, 0.50056, 0.55025, 0.66017, 0.94247, 1.6930");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024739, 0.033700, 0.058276, 0.12543, 0.30669, 0.79107, 2.0839", \
-                        "0.024768, 0.033721, 0.058223, 0.12550, 0.30673, 0.79107, 2.0840", \
-                        "0.024852, 0.033757, 0.058317, 0.12552, 0.30676, 0.79094, 2.0837", \
-                        "0.026645, 0.035239, 0.059044, 0.12571, 0.30703, 0.79084, 2.0839", \
-                        "0.030672, 0.038720, 0.061563, 0.12730, 0.30746, 0.79117, 2.0839", \
-                        "0.039611, 0.046854, 0.067365, 0.12947, 0.30879, 0.79220, 2.0840", \
-                        "0.055708, 0.063829, 0.082244, 0.13744, 0.31073, 0.79343, 2.0854");
+                    values ("0.028633, 0.038317, 0.064774, 0.13677, 0.33005, 0.84697, 2.2276", \
+                        "0.028678, 0.038355, 0.064768, 0.13678, 0.33008, 0.84727, 2.2275", \
+                        "0.028697, 0.038419, 0.064797, 0.13678, 0.33015, 0.84696, 2.2277", \
+                        "0.030323, 0.039669, 0.065437, 0.13684, 0.33030, 0.84713, 2.2274", \
+                        "0.033778, 0.042585, 0.067468, 0.13820, 0.33076, 0.84714, 2.2276", \
+                        "0.042128, 0.049910, 0.072388, 0.13978, 0.33153, 0.84809, 2.2274", \
+                        "0.057241, 0.065584, 0.085460, 0.14642, 0.33335, 0.84895, 2.2287");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022226, 0.029255, 0.047825, 0.098431, 0.23760, 0.61233, 1.6136", \
-                        "0.022223, 0.029262, 0.047827, 0.098425, 0.23756, 0.61229, 1.6138", \
-                        "0.022274, 0.029308, 0.047856, 0.098442, 0.23754, 0.61238, 1.6137", \
-                        "0.022609, 0.029646, 0.048084, 0.098504, 0.23761, 0.61249, 1.6139", \
-                        "0.026895, 0.033764, 0.051742, 0.10041, 0.23785, 0.61231, 1.6139", \
-                        "0.035498, 0.042349, 0.059278, 0.10595, 0.24115, 0.61331, 1.6136", \
-                        "0.049690, 0.057593, 0.074867, 0.11760, 0.24566, 0.61629, 1.6153");
+                    values ("0.024922, 0.031992, 0.050888, 0.10221, 0.24317, 0.62286, 1.6373", \
+                        "0.024889, 0.031975, 0.050902, 0.10222, 0.24317, 0.62275, 1.6374", \
+                        "0.024920, 0.032013, 0.050889, 0.10214, 0.24304, 0.62307, 1.6373", \
+                        "0.025239, 0.032313, 0.051075, 0.10226, 0.24319, 0.62302, 1.6370", \
+                        "0.029363, 0.036333, 0.054623, 0.10423, 0.24345, 0.62284, 1.6375", \
+                        "0.037599, 0.044374, 0.061621, 0.10926, 0.24661, 0.62384, 1.6372", \
+                        "0.051620, 0.058900, 0.076083, 0.11986, 0.25058, 0.62646, 1.6388");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0052846, 0.0064550, 0.0094371, 0.017148, 0.037526, 0.091899, 0.23704", \
-                        "0.0051334, 0.0062959, 0.0092788, 0.016997, 0.037378, 0.091768, 0.23690", \
-                        "0.0048753, 0.0060310, 0.0090094, 0.016751, 0.037166, 0.091537, 0.23664", \
-                        "0.0046368, 0.0057655, 0.0087308, 0.016502, 0.036945, 0.091343, 0.23649", \
-                        "0.0045776, 0.0056866, 0.0086197, 0.016379, 0.036846, 0.091292, 0.23646", \
-                        "0.0049527, 0.0060410, 0.0089445, 0.016676, 0.037155, 0.091615, 0.23681", \
-                        "0.0063900, 0.0074471, 0.010311, 0.017986, 0.038448, 0.092917, 0.23815");
+                    values ("0.0051482, 0.0062997, 0.0092565, 0.016944, 0.037313, 0.091679, 0.23683", \
+                        "0.0050133, 0.0061604, 0.0091194, 0.016814, 0.037188, 0.091554, 0.23670", \
+                        "0.0047960, 0.0059327, 0.0088879, 0.016607, 0.037001, 0.091378, 0.23653", \
+                        "0.0045902, 0.0057114, 0.0086636, 0.016398, 0.036822, 0.091218, 0.23637", \
+                        "0.0045584, 0.0056649, 0.0085940, 0.016330, 0.036777, 0.091207, 0.23637", \
+                        "0.0049572, 0.0060427, 0.0089412, 0.016654, 0.037107, 0.091554, 0.23675", \
+                        "0.0063932, 0.0074463, 0.010298, 0.017948, 0.038378, 0.092828, 0.23804");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010204, 0.0092772, 0.0065668, -0.00092614, -0.021221, -0.075559, -0.22070", \
-                        "0.010028, 0.0090755, 0.0063866, -0.0011023, -0.021387, -0.075770, -0.22087", \
-                        "0.0097889, 0.0088407, 0.0061580, -0.0013189, -0.021600, -0.075924, -0.22106", \
-                        "0.0096144, 0.0086331, 0.0059349, -0.0015126, -0.021747, -0.076054, -0.22118", \
-                        "0.0095926, 0.0085878, 0.0058692, -0.0015691, -0.021760, -0.076017, -0.22113", \
-                        "0.010009, 0.0089718, 0.0062132, -0.0012427, -0.021408, -0.075628, -0.22070", \
-                        "0.011445, 0.010379, 0.0075627, 0.000056250, -0.020121, -0.074316, -0.21936");
+                    values ("0.0096963, 0.0087091, 0.0059579, -0.0015952, -0.021925, -0.076273, -0.22142", \
+                        "0.0095712, 0.0085820, 0.0058347, -0.0017123, -0.022039, -0.076386, -0.22153", \
+                        "0.0094178, 0.0084227, 0.0056774, -0.0018545, -0.022168, -0.076510, -0.22165", \
+                        "0.0092734, 0.0082720, 0.0055309, -0.0019701, -0.022249, -0.076574, -0.22171", \
+                        "0.0092991, 0.0082808, 0.0055313, -0.0019537, -0.022197, -0.076488, -0.22161", \
+                        "0.0097434, 0.0087042, 0.0059237, -0.0015704, -0.021791, -0.076057, -0.22115", \
+                        "0.011197, 0.010128, 0.0073070, -0.00022655, -0.020456, -0.074714, -0.21980");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062091, 0.069877, 0.088756, 0.13646, 0.26218, 0.59713, 1.4915", \
-                        "0.066178, 0.073915, 0.092822, 0.14055, 0.26628, 0.60126, 1.4956", \
-                        "0.076023, 0.083703, 0.10257, 0.15044, 0.27634, 0.61135, 1.5056", \
-                        "0.094605, 0.10255, 0.12170, 0.16970, 0.29578, 0.63090, 1.5252", \
-                        "0.11637, 0.12493, 0.14477, 0.19343, 0.32009, 0.65530, 1.5497", \
-                        "0.13187, 0.14215, 0.16397, 0.21334, 0.34018, 0.67628, 1.5706", \
-                        "0.11349, 0.12747, 0.15478, 0.20803, 0.33519, 0.67136, 1.5666");
+                    values ("0.062510, 0.070552, 0.090348, 0.14076, 0.27383, 0.62857, 1.5757", \
+                        "0.066645, 0.074664, 0.094486, 0.14495, 0.27805, 0.63270, 1.5798", \
+                        "0.076569, 0.084505, 0.10434, 0.15490, 0.28816, 0.64295, 1.5901", \
+                        "0.094391, 0.10254, 0.12258, 0.17328, 0.30672, 0.66158, 1.6087", \
+                        "0.11502, 0.12366, 0.14424, 0.19547, 0.32930, 0.68430, 1.6315", \
+                        "0.12888, 0.13896, 0.16115, 0.21298, 0.34709, 0.70269, 1.6498", \
+                        "0.10817, 0.12148, 0.14843, 0.20348, 0.33795, 0.69367, 1.6416");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.077369, 0.084976, 0.10241, 0.14343, 0.24861, 0.52809, 1.2741", \
-                        "0.082736, 0.090342, 0.10779, 0.14882, 0.25399, 0.53350, 1.2795", \
-                        "0.096281, 0.10385, 0.12127, 0.16237, 0.26761, 0.54715, 1.2931", \
-                        "0.12886, 0.13639, 0.15384, 0.19509, 0.30056, 0.58017, 1.3263", \
-                        "0.19141, 0.19973, 0.21843, 0.26091, 0.36666, 0.64640, 1.3925", \
-                        "0.29419, 0.30421, 0.32542, 0.37045, 0.47795, 0.75843, 1.5044", \
-                        "0.46757, 0.48061, 0.50707, 0.55763, 0.66753, 0.94880, 1.6958");
+                    values ("0.076620, 0.083974, 0.10112, 0.14205, 0.24755, 0.52830, 1.2778", \
+                        "0.082181, 0.089540, 0.10669, 0.14766, 0.25317, 0.53394, 1.2834", \
+                        "0.095911, 0.10325, 0.12043, 0.16146, 0.26709, 0.54782, 1.2973", \
+                        "0.12852, 0.13585, 0.15308, 0.19430, 0.30007, 0.58094, 1.3305", \
+                        "0.18995, 0.19799, 0.21642, 0.25891, 0.36492, 0.64586, 1.3954", \
+                        "0.29119, 0.30068, 0.32126, 0.36597, 0.47374, 0.75536, 1.5049", \
+                        "0.46307, 0.47529, 0.50056, 0.55025, 0.66017, 0.94247, 1.6930");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024739, 0.033700, 0.058276, 0.12543, 0.30669, 0.79107, 2.0839", \
-                        "0.024768, 0.033721, 0.058223, 0.12550, 0.30673, 0.79107, 2.0840", \
-                        "0.024852, 0.033757, 0.058317, 0.12552, 0.30676, 0.79094, 2.0837", \
-                        "0.026645, 0.035239, 0.059044, 0.12571, 0.30703, 0.79084, 2.0839", \
-                        "0.030672, 0.038720, 0.061563, 0.12730, 0.30746, 0.79117, 2.0839", \
-                        "0.039611, 0.046854, 0.067365, 0.12947, 0.30879, 0.79220, 2.0840", \
-                        "0.055708, 0.063829, 0.082244, 0.13744, 0.31073, 0.79343, 2.0854");
+                    values ("0.028633, 0.038317, 0.064774, 0.13677, 0.33005, 0.84697, 2.2276", \
+                        "0.028678, 0.038355, 0.064768, 0.13678, 0.33008, 0.84727, 2.2275", \
+                        "0.028697, 0.038419, 0.064797, 0.13678, 0.33015, 0.84696, 2.2277", \
+                        "0.030323, 0.039669, 0.065437, 0.13684, 0.33030, 0.84713, 2.2274", \
+                        "0.033778, 0.042585, 0.067468, 0.13820, 0.33076, 0.84714, 2.2276", \
+                        "0.042128, 0.049910, 0.072388, 0.13978, 0.33153, 0.84809, 2.2274", \
+                        "0.057241, 0.065584, 0.085460, 0.14642, 0.33335, 0.84895, 2.2287");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022226, 0.029255, 0.047825, 0.098431, 0.23760, 0.61233, 1.6136", \
-                        "0.022223, 0.029262, 0.047827, 0.098425, 0.23756, 0.61229, 1.6138", \
-                        "0.022274, 0.029308, 0.047856, 0.098442, 0.23754, 0.61238, 1.6137", \
-                        "0.022609, 0.029646, 0.048084, 0.098504, 0.23761, 0.61249, 1.6139", \
-                        "0.026895, 0.033764, 0.051742, 0.10041, 0.23785, 0.61231, 1.6139", \
-                        "0.035498, 0.042349, 0.059278, 0.10595, 0.24115, 0.61331, 1.6136", \
-                        "0.049690, 0.057593, 0.074867, 0.11760, 0.24566, 0.61629, 1.6153");
+                    values ("0.024922, 0.031992, 0.050888, 0.10221, 0.24317, 0.62286, 1.6373", \
+                        "0.024889, 0.031975, 0.050902, 0.10222, 0.24317, 0.62275, 1.6374", \
+                        "0.024920, 0.032013, 0.050889, 0.10214, 0.24304, 0.62307, 1.6373", \
+                        "0.025239, 0.032313, 0.051075, 0.10226, 0.24319, 0.62302, 1.6370", \
+                        "0.029363, 0.036333, 0.054623, 0.10423, 0.24345, 0.62284, 1.6375", \
+                        "0.037599, 0.044374, 0.061621, 0.10926, 0.24661, 0.62384, 1.6372", \
+                        "0.051620, 0.058900, 0.076083, 0.11986, 0.25058, 0.62646, 1.6388");
                 }
             }
         }

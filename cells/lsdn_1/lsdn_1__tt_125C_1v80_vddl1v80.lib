@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0022482;
-            rise_capacitance : 0.0022485;
-            fall_capacitance : 0.0022479;
+            capacitance : 0.0021940;
+            rise_capacitance : 0.0021942;
+            fall_capacitance : 0.0021939;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.15498;
+            max_capacitance : 0.14092;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059090, 0.065823, 0.081940, 0.12205, 0.22713, 0.50694, 1.2539", \
-                        "0.062938, 0.069652, 0.085761, 0.12589, 0.23101, 0.51090, 1.2577", \
-                        "0.072775, 0.079419, 0.095460, 0.13563, 0.24094, 0.52080, 1.2677", \
-                        "0.092298, 0.099188, 0.11551, 0.15575, 0.26107, 0.54109, 1.2881", \
-                        "0.11776, 0.12547, 0.14266, 0.18345, 0.28925, 0.56932, 1.3163", \
-                        "0.14706, 0.15664, 0.17632, 0.21847, 0.32429, 0.60499, 1.3521", \
-                        "0.17364, 0.18613, 0.21153, 0.25924, 0.36713, 0.64872, 1.3965");
+                    values ("0.059112, 0.066059, 0.082958, 0.12543, 0.23714, 0.53456, 1.3285", \
+                        "0.063108, 0.070031, 0.086908, 0.12943, 0.24118, 0.53854, 1.3324", \
+                        "0.073067, 0.079921, 0.096763, 0.13935, 0.25121, 0.54864, 1.3425", \
+                        "0.091999, 0.099050, 0.11612, 0.15875, 0.27069, 0.56822, 1.3623", \
+                        "0.11662, 0.12431, 0.14203, 0.18514, 0.29745, 0.59506, 1.3891", \
+                        "0.14475, 0.15399, 0.17375, 0.21792, 0.33026, 0.62845, 1.4225", \
+                        "0.16881, 0.18078, 0.20562, 0.25433, 0.36837, 0.66713, 1.4618");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063441, 0.070087, 0.085371, 0.12141, 0.21385, 0.45955, 1.1152", \
-                        "0.067969, 0.074602, 0.089882, 0.12595, 0.21846, 0.46412, 1.1198", \
-                        "0.079380, 0.085963, 0.10123, 0.13738, 0.22999, 0.47571, 1.1314", \
-                        "0.10413, 0.11092, 0.12643, 0.16278, 0.25556, 0.50139, 1.1571", \
-                        "0.14127, 0.14895, 0.16587, 0.20378, 0.29739, 0.54325, 1.1990", \
-                        "0.19428, 0.20359, 0.22305, 0.26333, 0.35786, 0.60492, 1.2606", \
-                        "0.27401, 0.28554, 0.30971, 0.35587, 0.45365, 0.70093, 1.3579");
+                    values ("0.063195, 0.069630, 0.084670, 0.12067, 0.21348, 0.46029, 1.1193", \
+                        "0.067870, 0.074291, 0.089344, 0.12537, 0.21822, 0.46502, 1.1240", \
+                        "0.079431, 0.085844, 0.10091, 0.13704, 0.22995, 0.47684, 1.1359", \
+                        "0.10400, 0.11063, 0.12596, 0.16229, 0.25534, 0.50233, 1.1613", \
+                        "0.14057, 0.14791, 0.16450, 0.20231, 0.29619, 0.54319, 1.2022", \
+                        "0.19349, 0.20226, 0.22101, 0.26089, 0.35559, 0.60374, 1.2626", \
+                        "0.27378, 0.28474, 0.30784, 0.35313, 0.45099, 0.69927, 1.3594");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021804, 0.029214, 0.049434, 0.10563, 0.25750, 0.66437, 1.7497", \
-                        "0.021824, 0.029220, 0.049458, 0.10560, 0.25760, 0.66409, 1.7498", \
-                        "0.021934, 0.029298, 0.049457, 0.10552, 0.25778, 0.66424, 1.7500", \
-                        "0.023858, 0.030937, 0.050394, 0.10584, 0.25786, 0.66434, 1.7496", \
-                        "0.028673, 0.035234, 0.053444, 0.10733, 0.25826, 0.66435, 1.7500", \
-                        "0.037448, 0.043983, 0.060739, 0.11066, 0.25936, 0.66534, 1.7497", \
-                        "0.051108, 0.059532, 0.077200, 0.12213, 0.26423, 0.66763, 1.7513");
+                    values ("0.025083, 0.033107, 0.055119, 0.11573, 0.27938, 0.71664, 1.8843", \
+                        "0.025105, 0.033125, 0.055123, 0.11583, 0.27947, 0.71673, 1.8844", \
+                        "0.025169, 0.033193, 0.055177, 0.11564, 0.27949, 0.71675, 1.8844", \
+                        "0.026933, 0.034590, 0.056015, 0.11589, 0.27949, 0.71673, 1.8843", \
+                        "0.031212, 0.038364, 0.058494, 0.11719, 0.27998, 0.71647, 1.8845", \
+                        "0.039288, 0.046316, 0.064745, 0.11982, 0.28065, 0.71733, 1.8846", \
+                        "0.052716, 0.061020, 0.079363, 0.12952, 0.28436, 0.71930, 1.8848");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019193, 0.025399, 0.041699, 0.086201, 0.20861, 0.53798, 1.4185", \
-                        "0.019214, 0.025406, 0.041733, 0.086188, 0.20858, 0.53798, 1.4184", \
-                        "0.019301, 0.025501, 0.041761, 0.086179, 0.20858, 0.53795, 1.4185", \
-                        "0.020937, 0.026940, 0.042643, 0.086479, 0.20860, 0.53802, 1.4185", \
-                        "0.025557, 0.031593, 0.046961, 0.089678, 0.20959, 0.53820, 1.4186", \
-                        "0.033431, 0.039794, 0.054655, 0.094628, 0.21214, 0.53980, 1.4187", \
-                        "0.045412, 0.053114, 0.069349, 0.10717, 0.21788, 0.54164, 1.4204");
+                    values ("0.021523, 0.027866, 0.044529, 0.089789, 0.21397, 0.54875, 1.4425", \
+                        "0.021560, 0.027874, 0.044553, 0.089738, 0.21388, 0.54873, 1.4425", \
+                        "0.021649, 0.027901, 0.044559, 0.089719, 0.21402, 0.54867, 1.4425", \
+                        "0.023318, 0.029379, 0.045441, 0.090063, 0.21400, 0.54857, 1.4425", \
+                        "0.027665, 0.033642, 0.049446, 0.093155, 0.21519, 0.54869, 1.4425", \
+                        "0.035348, 0.041405, 0.056468, 0.097563, 0.21742, 0.55035, 1.4421", \
+                        "0.047303, 0.054579, 0.070557, 0.10930, 0.22276, 0.55207, 1.4443");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0067630, 0.0082398, 0.012031, 0.021803, 0.047624, 0.11643, 0.30019", \
-                        "0.0065382, 0.0080013, 0.011790, 0.021597, 0.047430, 0.11625, 0.29996", \
-                        "0.0062530, 0.0076961, 0.011458, 0.021293, 0.047165, 0.11599, 0.29966", \
-                        "0.0061323, 0.0075451, 0.011282, 0.021112, 0.047009, 0.11587, 0.29961", \
-                        "0.0065744, 0.0079449, 0.011633, 0.021436, 0.047362, 0.11627, 0.30002", \
-                        "0.0084317, 0.0097633, 0.013382, 0.023104, 0.048998, 0.11793, 0.30172", \
-                        "0.013734, 0.015014, 0.018534, 0.028128, 0.053934, 0.12282, 0.30666");
+                    values ("0.0066311, 0.0080876, 0.011852, 0.021620, 0.047411, 0.11625, 0.29995", \
+                        "0.0064381, 0.0078887, 0.011651, 0.021425, 0.047223, 0.11606, 0.29976", \
+                        "0.0062029, 0.0076337, 0.011383, 0.021176, 0.046998, 0.11585, 0.29956", \
+                        "0.0061257, 0.0075308, 0.011257, 0.021056, 0.046916, 0.11579, 0.29951", \
+                        "0.0065910, 0.0079649, 0.011644, 0.021420, 0.047316, 0.11621, 0.29995", \
+                        "0.0084194, 0.0097465, 0.013349, 0.023048, 0.048916, 0.11783, 0.30160", \
+                        "0.013639, 0.014901, 0.018368, 0.027851, 0.053516, 0.12234, 0.30613");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012644, 0.011433, 0.0080303, -0.0014394, -0.027099, -0.095871, -0.27955", \
-                        "0.012462, 0.011202, 0.0078230, -0.0016428, -0.027311, -0.096072, -0.27976", \
-                        "0.012212, 0.010980, 0.0075703, -0.0018676, -0.027490, -0.096261, -0.27989", \
-                        "0.012155, 0.010892, 0.0074553, -0.0019607, -0.027537, -0.096239, -0.27990", \
-                        "0.012675, 0.011374, 0.0078911, -0.0015368, -0.027087, -0.095722, -0.27935", \
-                        "0.014560, 0.013209, 0.0096512, 0.00015797, -0.025385, -0.094000, -0.27758", \
-                        "0.019781, 0.018359, 0.014689, 0.0050773, -0.020532, -0.089139, -0.27271");
+                    values ("0.012012, 0.010752, 0.0072654, -0.0022884, -0.028010, -0.096788, -0.28049", \
+                        "0.011866, 0.010605, 0.0071219, -0.0024222, -0.028138, -0.096914, -0.28062", \
+                        "0.011705, 0.010437, 0.0069605, -0.0025563, -0.028248, -0.097013, -0.28071", \
+                        "0.011728, 0.010438, 0.0069550, -0.0025379, -0.028185, -0.096925, -0.28061", \
+                        "0.012302, 0.010982, 0.0074635, -0.0020312, -0.027653, -0.096364, -0.28003", \
+                        "0.014213, 0.012855, 0.0092787, -0.00026808, -0.025902, -0.094601, -0.27824", \
+                        "0.019371, 0.017964, 0.014297, 0.0046576, -0.021027, -0.089759, -0.27343");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_125C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059090, 0.065823, 0.081940, 0.12205, 0.22713, 0.50694, 1.2539", \
-                        "0.062938, 0.069652, 0.085761, 0.12589, 0.23101, 0.51090, 1.2577", \
-                        "0.072775, 0.079419, 0.095460, 0.13563, 0.24094, 0.52080, 1.2677", \
-                        "0.092298, 0.099188, 0.11551, 0.15575, 0.26107, 0.54109, 1.2881", \
-                        "0.11776, 0.12547, 0.14266, 0.18345, 0.28925, 0.56932, 1.3163", \
-                        "0.14706, 0.15664, 0.17632, 0.21847, 0.32429, 0.60499, 1.3521", \
-                        "0.17364, 0.18613, 0.21153, 0.25924, 0.36713, 0.64872, 1.3965");
+                    values ("0.059112, 0.066059, 0.082958, 0.12543, 0.23714, 0.53456, 1.3285", \
+                        "0.063108, 0.070031, 0.086908, 0.12943, 0.24118, 0.53854, 1.3324", \
+                        "0.073067, 0.079921, 0.096763, 0.13935, 0.25121, 0.54864, 1.3425", \
+                        "0.091999, 0.099050, 0.11612, 0.15875, 0.27069, 0.56822, 1.3623", \
+                        "0.11662, 0.12431, 0.14203, 0.18514, 0.29745, 0.59506, 1.3891", \
+                        "0.14475, 0.15399, 0.17375, 0.21792, 0.33026, 0.62845, 1.4225", \
+                        "0.16881, 0.18078, 0.20562, 0.25433, 0.36837, 0.66713, 1.4618");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063441, 0.070087, 0.085371, 0.12141, 0.21385, 0.45955, 1.1152", \
-                        "0.067969, 0.074602, 0.089882, 0.12595, 0.21846, 0.46412, 1.1198", \
-                        "0.079380, 0.085963, 0.10123, 0.13738, 0.22999, 0.47571, 1.1314", \
-                        "0.10413, 0.11092, 0.12643, 0.16278, 0.25556, 0.50139, 1.1571", \
-                        "0.14127, 0.14895, 0.16587, 0.20378, 0.29739, 0.54325, 1.1990", \
-                        "0.19428, 0.20359, 0.22305, 0.26333, 0.35786, 0.60492, 1.2606", \
-                        "0.27401, 0.28554, 0.30971, 0.35587, 0.45365, 0.70093, 1.3579");
+                    values ("0.063195, 0.069630, 0.084670, 0.12067, 0.21348, 0.46029, 1.1193", \
+                        "0.067870, 0.074291, 0.089344, 0.12537, 0.21822, 0.46502, 1.1240", \
+                        "0.079431, 0.085844, 0.10091, 0.13704, 0.22995, 0.47684, 1.1359", \
+                        "0.10400, 0.11063, 0.12596, 0.16229, 0.25534, 0.50233, 1.1613", \
+                        "0.14057, 0.14791, 0.16450, 0.20231, 0.29619, 0.54319, 1.2022", \
+                        "0.19349, 0.20226, 0.22101, 0.26089, 0.35559, 0.60374, 1.2626", \
+                        "0.27378, 0.28474, 0.30784, 0.35313, 0.45099, 0.69927, 1.3594");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021804, 0.029214, 0.049434, 0.10563, 0.25750, 0.66437, 1.7497", \
-                        "0.021824, 0.029220, 0.049458, 0.10560, 0.25760, 0.66409, 1.7498", \
-                        "0.021934, 0.029298, 0.049457, 0.10552, 0.25778, 0.66424, 1.7500", \
-                        "0.023858, 0.030937, 0.050394, 0.10584, 0.25786, 0.66434, 1.7496", \
-                        "0.028673, 0.035234, 0.053444, 0.10733, 0.25826, 0.66435, 1.7500", \
-                        "0.037448, 0.043983, 0.060739, 0.11066, 0.25936, 0.66534, 1.7497", \
-                        "0.051108, 0.059532, 0.077200, 0.12213, 0.26423, 0.66763, 1.7513");
+                    values ("0.025083, 0.033107, 0.055119, 0.11573, 0.27938, 0.71664, 1.8843", \
+                        "0.025105, 0.033125, 0.055123, 0.11583, 0.27947, 0.71673, 1.8844", \
+                        "0.025169, 0.033193, 0.055177, 0.11564, 0.27949, 0.71675, 1.8844", \
+                        "0.026933, 0.034590, 0.056015, 0.11589, 0.27949, 0.71673, 1.8843", \
+                        "0.031212, 0.038364, 0.058494, 0.11719, 0.27998, 0.71647, 1.8845", \
+                        "0.039288, 0.046316, 0.064745, 0.11982, 0.28065, 0.71733, 1.8846", \
+                        "0.052716, 0.061020, 0.079363, 0.12952, 0.28436, 0.71930, 1.8848");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019193, 0.025399, 0.041699, 0.086201, 0.20861, 0.53798, 1.4185", \
-                        "0.019214, 0.025406, 0.041733, 0.086188, 0.20858, 0.53798, 1.4184", \
-                        "0.019301, 0.025501, 0.041761, 0.086179, 0.20858, 0.53795, 1.4185", \
-                        "0.020937, 0.026940, 0.042643, 0.086479, 0.20860, 0.53802, 1.4185", \
-                        "0.025557, 0.031593, 0.046961, 0.089678, 0.20959, 0.53820, 1.4186", \
-                        "0.033431, 0.039794, 0.054655, 0.094628, 0.21214, 0.53980, 1.4187", \
-                        "0.045412, 0.053114, 0.069349, 0.10717, 0.21788, 0.54164, 1.4204");
+                    values ("0.021523, 0.027866, 0.044529, 0.089789, 0.21397, 0.54875, 1.4425", \
+                        "0.021560, 0.027874, 0.044553, 0.089738, 0.21388, 0.54873, 1.4425", \
+                        "0.021649, 0.027901, 0.044559, 0.089719, 0.21402, 0.54867, 1.4425", \
+                        "0.023318, 0.029379, 0.045441, 0.090063, 0.21400, 0.54857, 1.4425", \
+                        "0.027665, 0.033642, 0.049446, 0.093155, 0.21519, 0.54869, 1.4425", \
+                        "0.035348, 0.041405, 0.056468, 0.097563, 0.21742, 0.55035, 1.4421", \
+                        "0.047303, 0.054579, 0.070557, 0.10930, 0.22276, 0.55207, 1.4443");
                 }
             }
         }

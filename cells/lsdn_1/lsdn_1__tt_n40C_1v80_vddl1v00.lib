@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0017680;
-            rise_capacitance : 0.0017912;
-            fall_capacitance : 0.0017448;
+            capacitance : 0.0017822;
+            rise_capacitance : 0.0017960;
+            fall_capacitance : 0.0017684;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.00089496;
+            max_capacitance : 0.00062106;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.0541, 1.4204, 2.3858, 4.9548, 11.817, 30.144, 79.085", \
-                        "1.0563, 1.4253, 2.3934, 4.9628, 11.824, 30.150, 79.091", \
-                        "1.0621, 1.4341, 2.4073, 4.9793, 11.839, 30.164, 79.105", \
-                        "1.0784, 1.4514, 2.4291, 5.0078, 11.869, 30.192, 79.131", \
-                        "1.1044, 1.4767, 2.4563, 5.0416, 11.909, 30.233, 79.170", \
-                        "1.1390, 1.5105, 2.4897, 5.0780, 11.954, 30.282, 79.219", \
-                        "1.1722, 1.5434, 2.5203, 5.1087, 11.989, 30.326, 79.266");
+                    values ("1.1323, 1.4969, 2.4637, 5.0455, 11.949, 30.390, 79.640", \
+                        "1.1287, 1.4966, 2.4675, 5.0512, 11.954, 30.396, 79.645", \
+                        "1.1307, 1.5014, 2.4772, 5.0643, 11.968, 30.408, 79.658", \
+                        "1.1450, 1.5163, 2.4955, 5.0880, 11.994, 30.434, 79.682", \
+                        "1.1691, 1.5405, 2.5212, 5.1188, 12.029, 30.469, 79.717", \
+                        "1.2016, 1.5722, 2.5531, 5.1532, 12.069, 30.513, 79.760", \
+                        "1.2304, 1.6005, 2.5801, 5.1802, 12.100, 30.550, 79.799");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("3.1217, 3.2140, 3.3874, 3.6761, 4.1595, 5.1802, 7.8487", \
-                        "3.0709, 3.1633, 3.3366, 3.6252, 4.1089, 5.1298, 7.7985", \
-                        "3.0352, 3.1272, 3.2997, 3.5879, 4.0718, 5.0928, 7.7616", \
-                        "3.0475, 3.1391, 3.3109, 3.5982, 4.0825, 5.1037, 7.7725", \
-                        "3.1429, 3.2342, 3.4054, 3.6929, 4.1775, 5.1988, 7.8673", \
-                        "3.4095, 3.5009, 3.6724, 3.9594, 4.4459, 5.4660, 8.1333", \
-                        "4.0576, 4.1486, 4.3198, 4.6065, 5.0945, 6.1145, 8.7815");
+                    values ("2.7926, 2.8745, 3.0323, 3.3029, 3.7720, 4.7914, 7.4689", \
+                        "2.7639, 2.8456, 3.0028, 3.2733, 3.7427, 4.7622, 7.4398", \
+                        "2.7490, 2.8301, 2.9866, 3.2571, 3.7262, 4.7457, 7.4232", \
+                        "2.7735, 2.8544, 3.0110, 3.2809, 3.7498, 4.7692, 7.4471", \
+                        "2.8786, 2.9591, 3.1152, 3.3849, 3.8533, 4.8725, 7.5502", \
+                        "3.1523, 3.2328, 3.3890, 3.6587, 4.1271, 5.1454, 7.8223", \
+                        "3.8045, 3.8851, 4.0414, 4.3113, 4.7797, 5.7981, 8.4746");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.2259, 1.7892, 3.2934, 7.3104, 18.037, 46.680, 123.17", \
-                        "1.2259, 1.7892, 3.2934, 7.3104, 18.037, 46.681, 123.17", \
-                        "1.2259, 1.7892, 3.2934, 7.3104, 18.037, 46.681, 123.17", \
-                        "1.2259, 1.7892, 3.2934, 7.3104, 18.037, 46.680, 123.17", \
-                        "1.2259, 1.7892, 3.2933, 7.3103, 18.037, 46.680, 123.17", \
-                        "1.2259, 1.7892, 3.2933, 7.3104, 18.036, 46.680, 123.17", \
-                        "1.2348, 1.7956, 3.2950, 7.3103, 18.037, 46.681, 123.17");
+                    values ("1.3811, 1.9472, 3.4591, 7.4967, 18.278, 47.069, 123.95", \
+                        "1.3811, 1.9472, 3.4590, 7.4967, 18.278, 47.069, 123.95", \
+                        "1.3811, 1.9472, 3.4591, 7.4967, 18.278, 47.069, 123.95", \
+                        "1.3811, 1.9472, 3.4591, 7.4967, 18.278, 47.069, 123.95", \
+                        "1.3811, 1.9472, 3.4591, 7.4967, 18.278, 47.069, 123.95", \
+                        "1.3811, 1.9472, 3.4589, 7.4966, 18.278, 47.069, 123.95", \
+                        "1.3882, 1.9525, 3.4607, 7.4965, 18.279, 47.069, 123.95");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.48173, 0.52571, 0.61010, 0.76870, 1.1539, 2.3911, 6.0470", \
-                        "0.48142, 0.52595, 0.61049, 0.76936, 1.1538, 2.3911, 6.0470", \
-                        "0.48131, 0.52609, 0.61089, 0.77011, 1.1547, 2.3912, 6.0470", \
-                        "0.48199, 0.52546, 0.61131, 0.77063, 1.1543, 2.3911, 6.0470", \
-                        "0.48210, 0.52633, 0.61139, 0.77024, 1.1549, 2.3912, 6.0469", \
-                        "0.48293, 0.52653, 0.61156, 0.77001, 1.1533, 2.3912, 6.0470", \
-                        "0.48436, 0.52744, 0.61273, 0.77075, 1.1532, 2.3912, 6.0470");
+                    values ("0.44546, 0.48577, 0.56471, 0.71959, 1.1131, 2.3762, 6.0528", \
+                        "0.44558, 0.48494, 0.56519, 0.71970, 1.1133, 2.3762, 6.0528", \
+                        "0.44571, 0.48522, 0.56535, 0.71911, 1.1134, 2.3762, 6.0527", \
+                        "0.44582, 0.48541, 0.56438, 0.71920, 1.1134, 2.3762, 6.0528", \
+                        "0.44586, 0.48542, 0.56439, 0.71918, 1.1134, 2.3762, 6.0528", \
+                        "0.44585, 0.48547, 0.56430, 0.71912, 1.1133, 2.3762, 6.0527", \
+                        "0.44607, 0.48565, 0.56438, 0.71908, 1.1133, 2.3763, 6.0528");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0013260, 0.0015804, 0.0028567, 0.0057668, 0.013821, 0.034997, 0.088840", \
-                        "0.0013192, 0.0015815, 0.0028599, 0.0057748, 0.013808, 0.034998, 0.088897", \
-                        "0.0013083, 0.0015808, 0.0028635, 0.0057884, 0.013759, 0.035000, 0.089026", \
-                        "0.0012901, 0.0015772, 0.0028421, 0.0058074, 0.013929, 0.034784, 0.089303", \
-                        "0.0012744, 0.0015926, 0.0028142, 0.0058358, 0.013870, 0.035010, 0.090091", \
-                        "0.0012500, 0.0016299, 0.0028129, 0.0058165, 0.013783, 0.035014, 0.090796", \
-                        "0.0012297, 0.0016532, 0.0027877, 0.0057922, 0.011131, 0.034992, 0.091477");
+                    values ("0.0012011, 0.0013655, 0.0027354, 0.0056169, 0.013646, 0.034868, 0.088462", \
+                        "0.0011872, 0.0013609, 0.0027328, 0.0056230, 0.013646, 0.034867, 0.088523", \
+                        "0.0011719, 0.0013569, 0.0027283, 0.0056361, 0.013646, 0.034869, 0.088660", \
+                        "0.0011581, 0.0013588, 0.0027200, 0.0056575, 0.013649, 0.034872, 0.088957", \
+                        "0.0011455, 0.0013827, 0.0027072, 0.0056801, 0.013650, 0.034876, 0.089545", \
+                        "0.0011299, 0.0014502, 0.0026903, 0.0056831, 0.013646, 0.034878, 0.090471", \
+                        "0.0011139, 0.0015258, 0.0026693, 0.0056645, 0.010823, 0.034870, 0.091316");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0042849, 0.0038844, 0.0027971, -0.00015576, -0.0081200, -0.029464, -0.086120", \
-                        "0.0041822, 0.0037825, 0.0027070, -0.00026439, -0.0082302, -0.029562, -0.086222", \
-                        "0.0040863, 0.0036575, 0.0025586, -0.00041013, -0.0083820, -0.029658, -0.086320", \
-                        "0.0040189, 0.0036005, 0.0025218, -0.00043105, -0.0083833, -0.029724, -0.086404", \
-                        "0.0039840, 0.0035717, 0.0024666, -0.00050574, -0.0084537, -0.029763, -0.086434", \
-                        "0.0039438, 0.0035396, 0.0024414, -0.00052112, -0.0086817, -0.029789, -0.086461", \
-                        "0.0039164, 0.0035126, 0.0024190, -0.00054603, -0.0086725, -0.029807, -0.086487");
+                    values ("0.0036515, 0.0036375, 0.0025397, -0.00043252, -0.0085122, -0.029684, -0.086369", \
+                        "0.0036402, 0.0032030, 0.0024727, -0.00050079, -0.0085646, -0.029745, -0.086431", \
+                        "0.0036246, 0.0031901, 0.0024075, -0.00081292, -0.0086176, -0.029805, -0.086492", \
+                        "0.0036094, 0.0031820, 0.0020613, -0.00083245, -0.0086550, -0.029849, -0.086538", \
+                        "0.0035965, 0.0031783, 0.0020609, -0.00084170, -0.0086794, -0.029878, -0.086569", \
+                        "0.0035920, 0.0031840, 0.0020744, -0.00083590, -0.0086913, -0.029899, -0.086591", \
+                        "0.0035956, 0.0031969, 0.0021048, -0.00081259, -0.0086925, -0.029910, -0.086606");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.0541, 1.4204, 2.3858, 4.9548, 11.817, 30.144, 79.085", \
-                        "1.0563, 1.4253, 2.3934, 4.9628, 11.824, 30.150, 79.091", \
-                        "1.0621, 1.4341, 2.4073, 4.9793, 11.839, 30.164, 79.105", \
-                        "1.0784, 1.4514, 2.4291, 5.0078, 11.869, 30.192, 79.131", \
-                        "1.1044, 1.4767, 2.4563, 5.0416, 11.909, 30.233, 79.170", \
-                        "1.1390, 1.5105, 2.4897, 5.0780, 11.954, 30.282, 79.219", \
-                        "1.1722, 1.5434, 2.5203, 5.1087, 11.989, 30.326, 79.266");
+                    values ("1.1323, 1.4969, 2.4637, 5.0455, 11.949, 30.390, 79.640", \
+                        "1.1287, 1.4966, 2.4675, 5.0512, 11.954, 30.396, 79.645", \
+                        "1.1307, 1.5014, 2.4772, 5.0643, 11.968, 30.408, 79.658", \
+                        "1.1450, 1.5163, 2.4955, 5.0880, 11.994, 30.434, 79.682", \
+                        "1.1691, 1.5405, 2.5212, 5.1188, 12.029, 30.469, 79.717", \
+                        "1.2016, 1.5722, 2.5531, 5.1532, 12.069, 30.513, 79.760", \
+                        "1.2304, 1.6005, 2.5801, 5.1802, 12.100, 30.550, 79.799");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("3.1217, 3.2140, 3.3874, 3.6761, 4.1595, 5.1802, 7.8487", \
-                        "3.0709, 3.1633, 3.3366, 3.6252, 4.1089, 5.1298, 7.7985", \
-                        "3.0352, 3.1272, 3.2997, 3.5879, 4.0718, 5.0928, 7.7616", \
-                        "3.0475, 3.1391, 3.3109, 3.5982, 4.0825, 5.1037, 7.7725", \
-                        "3.1429, 3.2342, 3.4054, 3.6929, 4.1775, 5.1988, 7.8673", \
-                        "3.4095, 3.5009, 3.6724, 3.9594, 4.4459, 5.4660, 8.1333", \
-                        "4.0576, 4.1486, 4.3198, 4.6065, 5.0945, 6.1145, 8.7815");
+                    values ("2.7926, 2.8745, 3.0323, 3.3029, 3.7720, 4.7914, 7.4689", \
+                        "2.7639, 2.8456, 3.0028, 3.2733, 3.7427, 4.7622, 7.4398", \
+                        "2.7490, 2.8301, 2.9866, 3.2571, 3.7262, 4.7457, 7.4232", \
+                        "2.7735, 2.8544, 3.0110, 3.2809, 3.7498, 4.7692, 7.4471", \
+                        "2.8786, 2.9591, 3.1152, 3.3849, 3.8533, 4.8725, 7.5502", \
+                        "3.1523, 3.2328, 3.3890, 3.6587, 4.1271, 5.1454, 7.8223", \
+                        "3.8045, 3.8851, 4.0414, 4.3113, 4.7797, 5.7981, 8.4746");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.2259, 1.7892, 3.2934, 7.3104, 18.037, 46.680, 123.17", \
-                        "1.2259, 1.7892, 3.2934, 7.3104, 18.037, 46.681, 123.17", \
-                        "1.2259, 1.7892, 3.2934, 7.3104, 18.037, 46.681, 123.17", \
-                        "1.2259, 1.7892, 3.2934, 7.3104, 18.037, 46.680, 123.17", \
-                        "1.2259, 1.7892, 3.2933, 7.3103, 18.037, 46.680, 123.17", \
-                        "1.2259, 1.7892, 3.2933, 7.3104, 18.036, 46.680, 123.17", \
-                        "1.2348, 1.7956, 3.2950, 7.3103, 18.037, 46.681, 123.17");
+                    values ("1.3811, 1.9472, 3.4591, 7.4967, 18.278, 47.069, 123.95", \
+                        "1.3811, 1.9472, 3.4590, 7.4967, 18.278, 47.069, 123.95", \
+                        "1.3811, 1.9472, 3.4591, 7.4967, 18.278, 47.069, 123.95", \
+                        "1.3811, 1.9472, 3.4591, 7.4967, 18.278, 47.069, 123.95", \
+                        "1.3811, 1.9472, 3.4591, 7.4967, 18.278, 47.069, 123.95", \
+                        "1.3811, 1.9472, 3.4589, 7.4966, 18.278, 47.069, 123.95", \
+                        "1.3882, 1.9525, 3.4607, 7.4965, 18.279, 47.069, 123.95");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.48173, 0.52571, 0.61010, 0.76870, 1.1539, 2.3911, 6.0470", \
-                        "0.48142, 0.52595, 0.61049, 0.76936, 1.1538, 2.3911, 6.0470", \
-                        "0.48131, 0.52609, 0.61089, 0.77011, 1.1547, 2.3912, 6.0470", \
-                        "0.48199, 0.52546, 0.61131, 0.77063, 1.1543, 2.3911, 6.0470", \
-                        "0.48210, 0.52633, 0.61139, 0.77024, 1.1549, 2.3912, 6.0469", \
-                        "0.48293, 0.52653, 0.61156, 0.77001, 1.1533, 2.3912, 6.0470", \
-                        "0.48436, 0.52744, 0.61273, 0.77075, 1.1532, 2.3912, 6.0470");
+                    values ("0.44546, 0.48577, 0.56471, 0.71959, 1.1131, 2.3762, 6.0528", \
+                        "0.44558, 0.48494, 0.56519, 0.71970, 1.1133, 2.3762, 6.0528", \
+                        "0.44571, 0.48522, 0.56535, 0.71911, 1.1134, 2.3762, 6.0527", \
+                        "0.44582, 0.48541, 0.56438, 0.71920, 1.1134, 2.3762, 6.0528", \
+                        "0.44586, 0.48542, 0.56439, 0.71918, 1.1134, 2.3762, 6.0528", \
+                        "0.44585, 0.48547, 0.56430, 0.71912, 1.1133, 2.3762, 6.0527", \
+                        "0.44607, 0.48565, 0.56438, 0.71908, 1.1133, 2.3763, 6.0528");
                 }
             }
         }

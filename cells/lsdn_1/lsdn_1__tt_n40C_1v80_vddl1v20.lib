@@ -52,7 +52,7 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v20") {
     }
     cell ("gatelabs__lsdn_1") {
         area : 40.038;
-        cell_leakage_power : 0.0031531;
+        cell_leakage_power : 0.0031532;
         leakage_power () {
             value : 0.0028860;
             when : "!A";
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0018357;
-            rise_capacitance : 0.0018348;
-            fall_capacitance : 0.0018366;
+            capacitance : 0.0018245;
+            rise_capacitance : 0.0018244;
+            fall_capacitance : 0.0018245;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.021612;
+            max_capacitance : 0.020341;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14938, 0.18929, 0.29282, 0.56624, 1.2955, 3.2433, 8.4452", \
-                        "0.15392, 0.19397, 0.29800, 0.57181, 1.3011, 3.2487, 8.4504", \
-                        "0.16479, 0.20493, 0.30961, 0.58430, 1.3138, 3.2614, 8.4632", \
-                        "0.18725, 0.22738, 0.33224, 0.60785, 1.3382, 3.2859, 8.4875", \
-                        "0.21976, 0.26027, 0.36490, 0.64080, 1.3722, 3.3205, 8.5221", \
-                        "0.25946, 0.29969, 0.40547, 0.68286, 1.4147, 3.3639, 8.5659", \
-                        "0.29865, 0.33865, 0.44356, 0.72076, 1.4553, 3.4049, 8.6074");
+                    values ("0.15990, 0.20048, 0.30659, 0.58785, 1.3390, 3.3458, 8.7054", \
+                        "0.16388, 0.20468, 0.31141, 0.59321, 1.3445, 3.3512, 8.7110", \
+                        "0.17431, 0.21525, 0.32257, 0.60526, 1.3569, 3.3636, 8.7232", \
+                        "0.19546, 0.23627, 0.34375, 0.62718, 1.3795, 3.3864, 8.7459", \
+                        "0.22619, 0.26730, 0.37454, 0.65826, 1.4114, 3.4187, 8.7780", \
+                        "0.26356, 0.30446, 0.41262, 0.69740, 1.4509, 3.4589, 8.8186", \
+                        "0.29813, 0.33873, 0.44603, 0.73072, 1.4864, 3.4948, 8.8549");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34487, 0.36033, 0.39317, 0.46316, 0.62979, 1.0674, 2.2360", \
-                        "0.34825, 0.36373, 0.39650, 0.46655, 0.63323, 1.0709, 2.2395", \
-                        "0.36444, 0.37984, 0.41257, 0.48253, 0.64924, 1.0868, 2.2555", \
-                        "0.41139, 0.42677, 0.45941, 0.52946, 0.69613, 1.1337, 2.3022", \
-                        "0.52674, 0.54205, 0.57480, 0.64485, 0.81139, 1.2491, 2.4175", \
-                        "0.79755, 0.81280, 0.84559, 0.91580, 1.0826, 1.5201, 2.6885", \
-                        "1.4262, 1.4414, 1.4743, 1.5447, 1.7118, 2.1493, 3.3178");
+                    values ("0.32160, 0.33585, 0.36723, 0.43622, 0.60300, 1.0423, 2.2154", \
+                        "0.32711, 0.34133, 0.37269, 0.44170, 0.60845, 1.0478, 2.2209", \
+                        "0.34520, 0.35933, 0.39072, 0.45975, 0.62648, 1.0657, 2.2390", \
+                        "0.39339, 0.40756, 0.43881, 0.50783, 0.67465, 1.1139, 2.2871", \
+                        "0.50932, 0.52353, 0.55487, 0.62392, 0.79073, 1.2299, 2.4031", \
+                        "0.78042, 0.79464, 0.82603, 0.89525, 1.0620, 1.5013, 2.6744", \
+                        "1.4091, 1.4233, 1.4548, 1.5242, 1.6913, 2.1305, 3.3035");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11943, 0.17380, 0.31914, 0.70737, 1.7442, 4.5130, 11.907", \
-                        "0.11950, 0.17381, 0.31913, 0.70736, 1.7442, 4.5130, 11.907", \
-                        "0.11926, 0.17372, 0.31915, 0.70736, 1.7442, 4.5130, 11.907", \
-                        "0.11934, 0.17383, 0.31909, 0.70738, 1.7442, 4.5130, 11.907", \
-                        "0.12237, 0.17583, 0.31982, 0.70736, 1.7442, 4.5130, 11.907", \
-                        "0.12336, 0.17780, 0.32391, 0.70996, 1.7442, 4.5130, 11.907", \
-                        "0.12546, 0.17905, 0.32434, 0.71341, 1.7479, 4.5130, 11.907");
+                    values ("0.13753, 0.19335, 0.34263, 0.74158, 1.8070, 4.6522, 12.250", \
+                        "0.13761, 0.19331, 0.34269, 0.74159, 1.8070, 4.6522, 12.250", \
+                        "0.13741, 0.19338, 0.34268, 0.74160, 1.8070, 4.6522, 12.250", \
+                        "0.13758, 0.19335, 0.34272, 0.74160, 1.8070, 4.6522, 12.250", \
+                        "0.13980, 0.19510, 0.34333, 0.74160, 1.8070, 4.6522, 12.250", \
+                        "0.14071, 0.19651, 0.34637, 0.74360, 1.8070, 4.6522, 12.250", \
+                        "0.14218, 0.19770, 0.34671, 0.74632, 1.8098, 4.6522, 12.250");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057076, 0.068444, 0.096666, 0.17058, 0.37913, 0.95911, 2.5174", \
-                        "0.057031, 0.068390, 0.096680, 0.17059, 0.37912, 0.95916, 2.5174", \
-                        "0.056941, 0.068368, 0.096706, 0.17061, 0.37913, 0.95917, 2.5174", \
-                        "0.057120, 0.068466, 0.096707, 0.17060, 0.37912, 0.95914, 2.5173", \
-                        "0.057126, 0.068570, 0.096740, 0.17057, 0.37907, 0.95911, 2.5174", \
-                        "0.057325, 0.068742, 0.096883, 0.17065, 0.37910, 0.95914, 2.5174", \
-                        "0.057779, 0.069191, 0.097151, 0.17074, 0.37913, 0.95916, 2.5172");
+                    values ("0.059208, 0.070384, 0.098456, 0.17299, 0.38345, 0.96724, 2.5346", \
+                        "0.059232, 0.070252, 0.098456, 0.17299, 0.38345, 0.96726, 2.5346", \
+                        "0.059153, 0.070240, 0.098423, 0.17296, 0.38345, 0.96723, 2.5347", \
+                        "0.059220, 0.070285, 0.098339, 0.17298, 0.38345, 0.96719, 2.5347", \
+                        "0.059235, 0.070374, 0.098467, 0.17294, 0.38340, 0.96730, 2.5347", \
+                        "0.059326, 0.070563, 0.098524, 0.17296, 0.38341, 0.96729, 2.5345", \
+                        "0.059727, 0.070897, 0.098807, 0.17303, 0.38344, 0.96719, 2.5347");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0024047, 0.0030264, 0.0046462, 0.0089322, 0.020339, 0.042662, 0.13258", \
-                        "0.0023863, 0.0030108, 0.0046397, 0.0089324, 0.020334, 0.042696, 0.13254", \
-                        "0.0023463, 0.0029745, 0.0046159, 0.0089249, 0.020343, 0.042774, 0.13257", \
-                        "0.0022968, 0.0029261, 0.0045713, 0.0088982, 0.020325, 0.042980, 0.13248", \
-                        "0.0022403, 0.0028611, 0.0045006, 0.0088371, 0.020298, 0.043575, 0.13253", \
-                        "0.0021626, 0.0027833, 0.0044183, 0.0087536, 0.020238, 0.044996, 0.13250", \
-                        "0.0020850, 0.0027033, 0.0043331, 0.0086616, 0.020158, 0.047604, 0.13243");
+                    values ("0.0022706, 0.0028858, 0.0044969, 0.0087761, 0.020156, 0.041003, 0.13242", \
+                        "0.0022401, 0.0028605, 0.0044836, 0.0087724, 0.020156, 0.041040, 0.13242", \
+                        "0.0021991, 0.0028221, 0.0044563, 0.0087611, 0.020152, 0.041125, 0.13241", \
+                        "0.0021578, 0.0027787, 0.0044161, 0.0087343, 0.020143, 0.041360, 0.13240", \
+                        "0.0021069, 0.0027257, 0.0043613, 0.0086861, 0.020122, 0.042023, 0.13238", \
+                        "0.0020425, 0.0026589, 0.0042903, 0.0086158, 0.020082, 0.043629, 0.13234", \
+                        "0.0019788, 0.0025921, 0.0042179, 0.0085400, 0.020025, 0.046662, 0.13229");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0057947, 0.0052299, 0.0036662, -0.00060556, -0.012065, -0.042649, -0.12430", \
-                        "0.0056816, 0.0051074, 0.0035558, -0.00072899, -0.012186, -0.042767, -0.12447", \
-                        "0.0055612, 0.0049891, 0.0034234, -0.00084460, -0.012306, -0.042889, -0.12449", \
-                        "0.0054778, 0.0049127, 0.0033323, -0.00093437, -0.012393, -0.042964, -0.12460", \
-                        "0.0054125, 0.0048423, 0.0032803, -0.00098274, -0.012434, -0.043033, -0.12468", \
-                        "0.0053628, 0.0047870, 0.0032196, -0.0010325, -0.012474, -0.043062, -0.12471", \
-                        "0.0052989, 0.0047210, 0.0031533, -0.0010919, -0.012516, -0.043087, -0.12474");
+                    values ("0.0054727, 0.0048955, 0.0033130, -0.00097103, -0.012428, -0.043011, -0.12466", \
+                        "0.0053979, 0.0048197, 0.0032377, -0.0010453, -0.012502, -0.043083, -0.12473", \
+                        "0.0053255, 0.0047460, 0.0031628, -0.0011192, -0.012576, -0.043157, -0.12481", \
+                        "0.0052673, 0.0046884, 0.0031058, -0.0011726, -0.012629, -0.043211, -0.12486", \
+                        "0.0052247, 0.0046444, 0.0030655, -0.0012099, -0.012665, -0.043248, -0.12490", \
+                        "0.0051805, 0.0046009, 0.0030229, -0.0012427, -0.012689, -0.043272, -0.12492", \
+                        "0.0051300, 0.0045469, 0.0029706, -0.0012850, -0.012716, -0.043289, -0.12494");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14938, 0.18929, 0.29282, 0.56624, 1.2955, 3.2433, 8.4452", \
-                        "0.15392, 0.19397, 0.29800, 0.57181, 1.3011, 3.2487, 8.4504", \
-                        "0.16479, 0.20493, 0.30961, 0.58430, 1.3138, 3.2614, 8.4632", \
-                        "0.18725, 0.22738, 0.33224, 0.60785, 1.3382, 3.2859, 8.4875", \
-                        "0.21976, 0.26027, 0.36490, 0.64080, 1.3722, 3.3205, 8.5221", \
-                        "0.25946, 0.29969, 0.40547, 0.68286, 1.4147, 3.3639, 8.5659", \
-                        "0.29865, 0.33865, 0.44356, 0.72076, 1.4553, 3.4049, 8.6074");
+                    values ("0.15990, 0.20048, 0.30659, 0.58785, 1.3390, 3.3458, 8.7054", \
+                        "0.16388, 0.20468, 0.31141, 0.59321, 1.3445, 3.3512, 8.7110", \
+                        "0.17431, 0.21525, 0.32257, 0.60526, 1.3569, 3.3636, 8.7232", \
+                        "0.19546, 0.23627, 0.34375, 0.62718, 1.3795, 3.3864, 8.7459", \
+                        "0.22619, 0.26730, 0.37454, 0.65826, 1.4114, 3.4187, 8.7780", \
+                        "0.26356, 0.30446, 0.41262, 0.69740, 1.4509, 3.4589, 8.8186", \
+                        "0.29813, 0.33873, 0.44603, 0.73072, 1.4864, 3.4948, 8.8549");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34487, 0.36033, 0.39317, 0.46316, 0.62979, 1.0674, 2.2360", \
-                        "0.34825, 0.36373, 0.39650, 0.46655, 0.63323, 1.0709, 2.2395", \
-                        "0.36444, 0.37984, 0.41257, 0.48253, 0.64924, 1.0868, 2.2555", \
-                        "0.41139, 0.42677, 0.45941, 0.52946, 0.69613, 1.1337, 2.3022", \
-                        "0.52674, 0.54205, 0.57480, 0.64485, 0.81139, 1.2491, 2.4175", \
-                        "0.79755, 0.81280, 0.84559, 0.91580, 1.0826, 1.5201, 2.6885", \
-                        "1.4262, 1.4414, 1.4743, 1.5447, 1.7118, 2.1493, 3.3178");
+                    values ("0.32160, 0.33585, 0.36723, 0.43622, 0.60300, 1.0423, 2.2154", \
+                        "0.32711, 0.34133, 0.37269, 0.44170, 0.60845, 1.0478, 2.2209", \
+                        "0.34520, 0.35933, 0.39072, 0.45975, 0.62648, 1.0657, 2.2390", \
+                        "0.39339, 0.40756, 0.43881, 0.50783, 0.67465, 1.1139, 2.2871", \
+                        "0.50932, 0.52353, 0.55487, 0.62392, 0.79073, 1.2299, 2.4031", \
+                        "0.78042, 0.79464, 0.82603, 0.89525, 1.0620, 1.5013, 2.6744", \
+                        "1.4091, 1.4233, 1.4548, 1.5242, 1.6913, 2.1305, 3.3035");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11943, 0.17380, 0.31914, 0.70737, 1.7442, 4.5130, 11.907", \
-                        "0.11950, 0.17381, 0.31913, 0.70736, 1.7442, 4.5130, 11.907", \
-                        "0.11926, 0.17372, 0.31915, 0.70736, 1.7442, 4.5130, 11.907", \
-                        "0.11934, 0.17383, 0.31909, 0.70738, 1.7442, 4.5130, 11.907", \
-                        "0.12237, 0.17583, 0.31982, 0.70736, 1.7442, 4.5130, 11.907", \
-                        "0.12336, 0.17780, 0.32391, 0.70996, 1.7442, 4.5130, 11.907", \
-                        "0.12546, 0.17905, 0.32434, 0.71341, 1.7479, 4.5130, 11.907");
+                    values ("0.13753, 0.19335, 0.34263, 0.74158, 1.8070, 4.6522, 12.250", \
+                        "0.13761, 0.19331, 0.34269, 0.74159, 1.8070, 4.6522, 12.250", \
+                        "0.13741, 0.19338, 0.34268, 0.74160, 1.8070, 4.6522, 12.250", \
+                        "0.13758, 0.19335, 0.34272, 0.74160, 1.8070, 4.6522, 12.250", \
+                        "0.13980, 0.19510, 0.34333, 0.74160, 1.8070, 4.6522, 12.250", \
+                        "0.14071, 0.19651, 0.34637, 0.74360, 1.8070, 4.6522, 12.250", \
+                        "0.14218, 0.19770, 0.34671, 0.74632, 1.8098, 4.6522, 12.250");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057076, 0.068444, 0.096666, 0.17058, 0.37913, 0.95911, 2.5174", \
-                        "0.057031, 0.068390, 0.096680, 0.17059, 0.37912, 0.95916, 2.5174", \
-                        "0.056941, 0.068368, 0.096706, 0.17061, 0.37913, 0.95917, 2.5174", \
-                        "0.057120, 0.068466, 0.096707, 0.17060, 0.37912, 0.95914, 2.5173", \
-                        "0.057126, 0.068570, 0.096740, 0.17057, 0.37907, 0.95911, 2.5174", \
-                        "0.057325, 0.068742, 0.096883, 0.17065, 0.37910, 0.95914, 2.5174", \
-                        "0.057779, 0.069191, 0.097151, 0.17074, 0.37913, 0.95916, 2.5172");
+                    values ("0.059208, 0.070384, 0.098456, 0.17299, 0.38345, 0.96724, 2.5346", \
+                        "0.059232, 0.070252, 0.098456, 0.17299, 0.38345, 0.96726, 2.5346", \
+                        "0.059153, 0.070240, 0.098423, 0.17296, 0.38345, 0.96723, 2.5347", \
+                        "0.059220, 0.070285, 0.098339, 0.17298, 0.38345, 0.96719, 2.5347", \
+                        "0.059235, 0.070374, 0.098467, 0.17294, 0.38340, 0.96730, 2.5347", \
+                        "0.059326, 0.070563, 0.098524, 0.17296, 0.38341, 0.96729, 2.5345", \
+                        "0.059727, 0.070897, 0.098807, 0.17303, 0.38344, 0.96719, 2.5347");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0019078;
-            rise_capacitance : 0.0019074;
-            fall_capacitance : 0.0019082;
+            capacitance : 0.0018831;
+            rise_capacitance : 0.0018832;
+            fall_capacitance : 0.0018830;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.058704;
+            max_capacitance : 0.054704;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080196, 0.096173, 0.13700, 0.24391, 0.52810, 1.2868, 3.3129", \
-                        "0.085141, 0.10108, 0.14203, 0.24914, 0.53336, 1.2920, 3.3181", \
-                        "0.096630, 0.11243, 0.15353, 0.26107, 0.54558, 1.3043, 3.3303", \
-                        "0.11929, 0.13502, 0.17611, 0.28388, 0.56886, 1.3277, 3.3538", \
-                        "0.15088, 0.16691, 0.20854, 0.31669, 0.60193, 1.3612, 3.3873", \
-                        "0.19207, 0.20802, 0.24932, 0.35771, 0.64421, 1.4037, 3.4300", \
-                        "0.23126, 0.24784, 0.28927, 0.39721, 0.68328, 1.4443, 3.4707");
+                    values ("0.084152, 0.10057, 0.14317, 0.25505, 0.55284, 1.3480, 3.4716", \
+                        "0.089004, 0.10544, 0.14823, 0.26026, 0.55813, 1.3533, 3.4769", \
+                        "0.10029, 0.11682, 0.15961, 0.27213, 0.57025, 1.3655, 3.4891", \
+                        "0.12193, 0.13834, 0.18115, 0.29381, 0.59234, 1.3877, 3.5113", \
+                        "0.15226, 0.16876, 0.21201, 0.32497, 0.62371, 1.4194, 3.5430", \
+                        "0.19109, 0.20757, 0.25054, 0.36366, 0.66332, 1.4592, 3.5830", \
+                        "0.22581, 0.24273, 0.28574, 0.39857, 0.69792, 1.4949, 3.6189");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14172, 0.15064, 0.17028, 0.21474, 0.32561, 0.61957, 1.4044", \
-                        "0.14834, 0.15724, 0.17690, 0.22136, 0.33224, 0.62619, 1.4110", \
-                        "0.16649, 0.17535, 0.19502, 0.23948, 0.35034, 0.64424, 1.4290", \
-                        "0.21170, 0.22054, 0.24020, 0.28470, 0.39565, 0.68951, 1.4743", \
-                        "0.31851, 0.32734, 0.34704, 0.39167, 0.50272, 0.79663, 1.5814", \
-                        "0.56703, 0.57587, 0.59570, 0.64051, 0.75167, 1.0457, 1.8305", \
-                        "1.1014, 1.1125, 1.1354, 1.1832, 1.2958, 1.5897, 2.3742");
+                    values ("0.13630, 0.14470, 0.16385, 0.20809, 0.31934, 0.61469, 1.4033", \
+                        "0.14357, 0.15199, 0.17113, 0.21538, 0.32669, 0.62199, 1.4106", \
+                        "0.16233, 0.17073, 0.18988, 0.23412, 0.34547, 0.64076, 1.4294", \
+                        "0.20781, 0.21622, 0.23542, 0.27974, 0.39107, 0.68637, 1.4750", \
+                        "0.31471, 0.32310, 0.34236, 0.38681, 0.49818, 0.79360, 1.5822", \
+                        "0.56264, 0.57112, 0.59053, 0.63516, 0.74672, 1.0421, 1.8307", \
+                        "1.0923, 1.1028, 1.1251, 1.1726, 1.2856, 1.5810, 2.3693");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046137, 0.066887, 0.12241, 0.27099, 0.66761, 1.7268, 4.5554", \
-                        "0.046145, 0.066861, 0.12234, 0.27103, 0.66756, 1.7268, 4.5554", \
-                        "0.046158, 0.066889, 0.12243, 0.27097, 0.66753, 1.7269, 4.5553", \
-                        "0.046723, 0.067098, 0.12247, 0.27095, 0.66755, 1.7269, 4.5553", \
-                        "0.047896, 0.068626, 0.12417, 0.27167, 0.66764, 1.7268, 4.5554", \
-                        "0.049861, 0.069826, 0.12473, 0.27340, 0.66909, 1.7269, 4.5554", \
-                        "0.055573, 0.074180, 0.12687, 0.27385, 0.67079, 1.7288, 4.5554");
+                    values ("0.054143, 0.075769, 0.13374, 0.28923, 0.70409, 1.8122, 4.7712", \
+                        "0.054073, 0.075753, 0.13384, 0.28920, 0.70402, 1.8121, 4.7712", \
+                        "0.054075, 0.075810, 0.13375, 0.28915, 0.70408, 1.8121, 4.7712", \
+                        "0.054688, 0.076027, 0.13385, 0.28920, 0.70411, 1.8122, 4.7712", \
+                        "0.055710, 0.077253, 0.13509, 0.28975, 0.70403, 1.8122, 4.7712", \
+                        "0.057310, 0.078144, 0.13560, 0.29111, 0.70518, 1.8122, 4.7711", \
+                        "0.062347, 0.081916, 0.13736, 0.29135, 0.70659, 1.8137, 4.7712");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028138, 0.035674, 0.054835, 0.10570, 0.24724, 0.63348, 1.6671", \
-                        "0.028181, 0.035646, 0.054844, 0.10568, 0.24721, 0.63350, 1.6671", \
-                        "0.028147, 0.035671, 0.054848, 0.10569, 0.24723, 0.63348, 1.6670", \
-                        "0.028190, 0.035757, 0.054885, 0.10568, 0.24723, 0.63344, 1.6670", \
-                        "0.028407, 0.035910, 0.054981, 0.10572, 0.24722, 0.63344, 1.6669", \
-                        "0.029199, 0.036571, 0.055411, 0.10588, 0.24726, 0.63350, 1.6670", \
-                        "0.040282, 0.047394, 0.065047, 0.11244, 0.24951, 0.63360, 1.6671");
+                    values ("0.030767, 0.038222, 0.057522, 0.10885, 0.25171, 0.64139, 1.6839", \
+                        "0.030751, 0.038245, 0.057509, 0.10886, 0.25176, 0.64138, 1.6840", \
+                        "0.030755, 0.038248, 0.057507, 0.10883, 0.25173, 0.64134, 1.6839", \
+                        "0.030817, 0.038285, 0.057528, 0.10887, 0.25175, 0.64142, 1.6840", \
+                        "0.030977, 0.038421, 0.057567, 0.10887, 0.25175, 0.64144, 1.6839", \
+                        "0.031804, 0.039112, 0.057989, 0.10904, 0.25174, 0.64141, 1.6842", \
+                        "0.042901, 0.049864, 0.067533, 0.11555, 0.25413, 0.64150, 1.6841");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0036562, 0.0045228, 0.0067585, 0.012612, 0.028197, 0.069806, 0.18072", \
-                        "0.0036156, 0.0044785, 0.0067236, 0.012590, 0.028178, 0.069785, 0.18070", \
-                        "0.0035220, 0.0043837, 0.0066330, 0.012527, 0.028126, 0.069730, 0.18063", \
-                        "0.0033980, 0.0042549, 0.0065064, 0.012403, 0.028043, 0.069662, 0.18058", \
-                        "0.0032522, 0.0041015, 0.0063407, 0.012255, 0.027910, 0.069558, 0.18049", \
-                        "0.0031224, 0.0039671, 0.0061979, 0.012104, 0.027767, 0.069438, 0.18043", \
-                        "0.0030203, 0.0038586, 0.0060811, 0.011974, 0.027634, 0.069322, 0.18040");
+                    values ("0.0035005, 0.0043584, 0.0065788, 0.012423, 0.028002, 0.069606, 0.18033", \
+                        "0.0034539, 0.0043094, 0.0065418, 0.012399, 0.027983, 0.069586, 0.18032", \
+                        "0.0033663, 0.0042194, 0.0064597, 0.012339, 0.027940, 0.069546, 0.18028", \
+                        "0.0032610, 0.0041089, 0.0063470, 0.012241, 0.027862, 0.069479, 0.18022", \
+                        "0.0031401, 0.0039841, 0.0062142, 0.012110, 0.027753, 0.069387, 0.18016", \
+                        "0.0030313, 0.0038691, 0.0060921, 0.011985, 0.027633, 0.069290, 0.18014", \
+                        "0.0029462, 0.0037814, 0.0059969, 0.011882, 0.027527, 0.069200, 0.18018");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0075687, 0.0068110, 0.0046980, -0.0011007, -0.016681, -0.058301, -0.16943", \
-                        "0.0074275, 0.0066707, 0.0045588, -0.0012384, -0.016819, -0.058439, -0.16960", \
-                        "0.0072905, 0.0065322, 0.0044198, -0.0013744, -0.016956, -0.058596, -0.16966", \
-                        "0.0071850, 0.0064202, 0.0043079, -0.0014853, -0.017054, -0.058685, -0.16976", \
-                        "0.0070841, 0.0063120, 0.0041972, -0.0015764, -0.017125, -0.058742, -0.16987", \
-                        "0.0069690, 0.0061918, 0.0040786, -0.0016724, -0.017199, -0.058794, -0.16993", \
-                        "0.0068768, 0.0060943, 0.0039704, -0.0017800, -0.017282, -0.058850, -0.16997");
+                    values ("0.0071576, 0.0063797, 0.0042359, -0.0015852, -0.017174, -0.058795, -0.16992", \
+                        "0.0070715, 0.0062941, 0.0041517, -0.0016676, -0.017256, -0.058878, -0.17001", \
+                        "0.0069826, 0.0062044, 0.0040638, -0.0017523, -0.017340, -0.058963, -0.17009", \
+                        "0.0069041, 0.0061235, 0.0039874, -0.0018191, -0.017402, -0.059025, -0.17016", \
+                        "0.0068223, 0.0060399, 0.0039083, -0.0018823, -0.017450, -0.059068, -0.17020", \
+                        "0.0067342, 0.0059490, 0.0038193, -0.0019506, -0.017495, -0.059100, -0.17023", \
+                        "0.0066605, 0.0058707, 0.0037359, -0.0020314, -0.017553, -0.059132, -0.17025");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080196, 0.096173, 0.13700, 0.24391, 0.52810, 1.2868, 3.3129", \
-                        "0.085141, 0.10108, 0.14203, 0.24914, 0.53336, 1.2920, 3.3181", \
-                        "0.096630, 0.11243, 0.15353, 0.26107, 0.54558, 1.3043, 3.3303", \
-                        "0.11929, 0.13502, 0.17611, 0.28388, 0.56886, 1.3277, 3.3538", \
-                        "0.15088, 0.16691, 0.20854, 0.31669, 0.60193, 1.3612, 3.3873", \
-                        "0.19207, 0.20802, 0.24932, 0.35771, 0.64421, 1.4037, 3.4300", \
-                        "0.23126, 0.24784, 0.28927, 0.39721, 0.68328, 1.4443, 3.4707");
+                    values ("0.084152, 0.10057, 0.14317, 0.25505, 0.55284, 1.3480, 3.4716", \
+                        "0.089004, 0.10544, 0.14823, 0.26026, 0.55813, 1.3533, 3.4769", \
+                        "0.10029, 0.11682, 0.15961, 0.27213, 0.57025, 1.3655, 3.4891", \
+                        "0.12193, 0.13834, 0.18115, 0.29381, 0.59234, 1.3877, 3.5113", \
+                        "0.15226, 0.16876, 0.21201, 0.32497, 0.62371, 1.4194, 3.5430", \
+                        "0.19109, 0.20757, 0.25054, 0.36366, 0.66332, 1.4592, 3.5830", \
+                        "0.22581, 0.24273, 0.28574, 0.39857, 0.69792, 1.4949, 3.6189");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14172, 0.15064, 0.17028, 0.21474, 0.32561, 0.61957, 1.4044", \
-                        "0.14834, 0.15724, 0.17690, 0.22136, 0.33224, 0.62619, 1.4110", \
-                        "0.16649, 0.17535, 0.19502, 0.23948, 0.35034, 0.64424, 1.4290", \
-                        "0.21170, 0.22054, 0.24020, 0.28470, 0.39565, 0.68951, 1.4743", \
-                        "0.31851, 0.32734, 0.34704, 0.39167, 0.50272, 0.79663, 1.5814", \
-                        "0.56703, 0.57587, 0.59570, 0.64051, 0.75167, 1.0457, 1.8305", \
-                        "1.1014, 1.1125, 1.1354, 1.1832, 1.2958, 1.5897, 2.3742");
+                    values ("0.13630, 0.14470, 0.16385, 0.20809, 0.31934, 0.61469, 1.4033", \
+                        "0.14357, 0.15199, 0.17113, 0.21538, 0.32669, 0.62199, 1.4106", \
+                        "0.16233, 0.17073, 0.18988, 0.23412, 0.34547, 0.64076, 1.4294", \
+                        "0.20781, 0.21622, 0.23542, 0.27974, 0.39107, 0.68637, 1.4750", \
+                        "0.31471, 0.32310, 0.34236, 0.38681, 0.49818, 0.79360, 1.5822", \
+                        "0.56264, 0.57112, 0.59053, 0.63516, 0.74672, 1.0421, 1.8307", \
+                        "1.0923, 1.1028, 1.1251, 1.1726, 1.2856, 1.5810, 2.3693");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046137, 0.066887, 0.12241, 0.27099, 0.66761, 1.7268, 4.5554", \
-                        "0.046145, 0.066861, 0.12234, 0.27103, 0.66756, 1.7268, 4.5554", \
-                        "0.046158, 0.066889, 0.12243, 0.27097, 0.66753, 1.7269, 4.5553", \
-                        "0.046723, 0.067098, 0.12247, 0.27095, 0.66755, 1.7269, 4.5553", \
-                        "0.047896, 0.068626, 0.12417, 0.27167, 0.66764, 1.7268, 4.5554", \
-                        "0.049861, 0.069826, 0.12473, 0.27340, 0.66909, 1.7269, 4.5554", \
-                        "0.055573, 0.074180, 0.12687, 0.27385, 0.67079, 1.7288, 4.5554");
+                    values ("0.054143, 0.075769, 0.13374, 0.28923, 0.70409, 1.8122, 4.7712", \
+                        "0.054073, 0.075753, 0.13384, 0.28920, 0.70402, 1.8121, 4.7712", \
+                        "0.054075, 0.075810, 0.13375, 0.28915, 0.70408, 1.8121, 4.7712", \
+                        "0.054688, 0.076027, 0.13385, 0.28920, 0.70411, 1.8122, 4.7712", \
+                        "0.055710, 0.077253, 0.13509, 0.28975, 0.70403, 1.8122, 4.7712", \
+                        "0.057310, 0.078144, 0.13560, 0.29111, 0.70518, 1.8122, 4.7711", \
+                        "0.062347, 0.081916, 0.13736, 0.29135, 0.70659, 1.8137, 4.7712");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028138, 0.035674, 0.054835, 0.10570, 0.24724, 0.63348, 1.6671", \
-                        "0.028181, 0.035646, 0.054844, 0.10568, 0.24721, 0.63350, 1.6671", \
-                        "0.028147, 0.035671, 0.054848, 0.10569, 0.24723, 0.63348, 1.6670", \
-                        "0.028190, 0.035757, 0.054885, 0.10568, 0.24723, 0.63344, 1.6670", \
-                        "0.028407, 0.035910, 0.054981, 0.10572, 0.24722, 0.63344, 1.6669", \
-                        "0.029199, 0.036571, 0.055411, 0.10588, 0.24726, 0.63350, 1.6670", \
-                        "0.040282, 0.047394, 0.065047, 0.11244, 0.24951, 0.63360, 1.6671");
+                    values ("0.030767, 0.038222, 0.057522, 0.10885, 0.25171, 0.64139, 1.6839", \
+                        "0.030751, 0.038245, 0.057509, 0.10886, 0.25176, 0.64138, 1.6840", \
+                        "0.030755, 0.038248, 0.057507, 0.10883, 0.25173, 0.64134, 1.6839", \
+                        "0.030817, 0.038285, 0.057528, 0.10887, 0.25175, 0.64142, 1.6840", \
+                        "0.030977, 0.038421, 0.057567, 0.10887, 0.25175, 0.64144, 1.6839", \
+                        "0.031804, 0.039112, 0.057989, 0.10904, 0.25174, 0.64141, 1.6842", \
+                        "0.042901, 0.049864, 0.067533, 0.11555, 0.25413, 0.64150, 1.6841");
                 }
             }
         }

@@ -52,9 +52,9 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v60") {
     }
     cell ("gatelabs__lsdn_1") {
         area : 40.038;
-        cell_leakage_power : 0.0062434;
+        cell_leakage_power : 0.0062435;
         leakage_power () {
-            value : 0.0056726;
+            value : 0.0056727;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0020042;
-            rise_capacitance : 0.0020030;
-            fall_capacitance : 0.0020054;
+            capacitance : 0.0019635;
+            rise_capacitance : 0.0019638;
+            fall_capacitance : 0.0019633;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.097183;
+            max_capacitance : 0.089619;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062782, 0.072688, 0.097986, 0.16336, 0.33645, 0.79822, 2.0311", \
-                        "0.067703, 0.077592, 0.10282, 0.16839, 0.34151, 0.80325, 2.0361", \
-                        "0.079202, 0.088965, 0.11414, 0.17983, 0.35324, 0.81508, 2.0480", \
-                        "0.10171, 0.11158, 0.13676, 0.20260, 0.37620, 0.83813, 2.0711", \
-                        "0.13362, 0.14361, 0.16902, 0.23524, 0.40914, 0.87130, 2.1043", \
-                        "0.17461, 0.18511, 0.21069, 0.27664, 0.45102, 0.91365, 2.1469", \
-                        "0.21077, 0.22328, 0.25065, 0.31653, 0.49042, 0.95344, 2.1871");
+                    values ("0.064703, 0.075105, 0.10157, 0.17068, 0.35372, 0.84236, 2.1471", \
+                        "0.069642, 0.079982, 0.10651, 0.17571, 0.35884, 0.84745, 2.1522", \
+                        "0.081098, 0.091395, 0.11797, 0.18734, 0.37068, 0.85934, 2.1641", \
+                        "0.10276, 0.11309, 0.13962, 0.20909, 0.39264, 0.88148, 2.1863", \
+                        "0.13347, 0.14385, 0.17051, 0.24030, 0.42406, 0.91305, 2.2180", \
+                        "0.17228, 0.18303, 0.20984, 0.27936, 0.46366, 0.95297, 2.2579", \
+                        "0.20451, 0.21689, 0.24509, 0.31472, 0.49859, 0.98825, 2.2936");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.089296, 0.096062, 0.11121, 0.14590, 0.23343, 0.46580, 1.0862", \
-                        "0.095898, 0.10267, 0.11782, 0.15252, 0.24002, 0.47243, 1.0927", \
-                        "0.11273, 0.11947, 0.13460, 0.16933, 0.25688, 0.48925, 1.1096", \
-                        "0.15332, 0.16005, 0.17521, 0.21002, 0.29763, 0.53005, 1.1505", \
-                        "0.24785, 0.25467, 0.26996, 0.30495, 0.39270, 0.62519, 1.2456", \
-                        "0.43962, 0.44783, 0.46506, 0.50202, 0.59074, 0.82318, 1.4435", \
-                        "0.81200, 0.82306, 0.84516, 0.88710, 0.97789, 1.2113, 1.8315");
+                    values ("0.087314, 0.093812, 0.10866, 0.14331, 0.23128, 0.46488, 1.0886", \
+                        "0.094270, 0.10075, 0.11561, 0.15028, 0.23821, 0.47183, 1.0956", \
+                        "0.11136, 0.11784, 0.13270, 0.16741, 0.25534, 0.48900, 1.1128", \
+                        "0.15207, 0.15853, 0.17346, 0.20826, 0.29631, 0.52994, 1.1537", \
+                        "0.24630, 0.25289, 0.26796, 0.30295, 0.39109, 0.62480, 1.2486", \
+                        "0.43598, 0.44377, 0.46058, 0.49743, 0.58660, 0.82028, 1.4440", \
+                        "0.80435, 0.81472, 0.83597, 0.87739, 0.96846, 1.2032, 1.8268");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028616, 0.041096, 0.074763, 0.16520, 0.40716, 1.0528, 2.7771", \
-                        "0.028628, 0.041069, 0.074799, 0.16530, 0.40727, 1.0529, 2.7772", \
-                        "0.028645, 0.041109, 0.074805, 0.16527, 0.40726, 1.0529, 2.7774", \
-                        "0.029471, 0.041724, 0.075015, 0.16530, 0.40725, 1.0529, 2.7773", \
-                        "0.030998, 0.042919, 0.076112, 0.16618, 0.40746, 1.0529, 2.7774", \
-                        "0.034994, 0.046003, 0.077606, 0.16686, 0.40874, 1.0534, 2.7774", \
-                        "0.046406, 0.055645, 0.083401, 0.16850, 0.40920, 1.0549, 2.7777");
+                    values ("0.033941, 0.047155, 0.082823, 0.17864, 0.43490, 1.1189, 2.9453", \
+                        "0.033872, 0.047143, 0.082828, 0.17858, 0.43472, 1.1187, 2.9454", \
+                        "0.034009, 0.047122, 0.082769, 0.17856, 0.43484, 1.1188, 2.9454", \
+                        "0.034641, 0.047638, 0.082969, 0.17866, 0.43486, 1.1189, 2.9454", \
+                        "0.035873, 0.048683, 0.083905, 0.17930, 0.43494, 1.1189, 2.9453", \
+                        "0.039405, 0.051283, 0.085126, 0.17988, 0.43608, 1.1193, 2.9455", \
+                        "0.049429, 0.059606, 0.089949, 0.18115, 0.43643, 1.1201, 2.9458");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020093, 0.025927, 0.041022, 0.081387, 0.19326, 0.49697, 1.3090", \
-                        "0.020106, 0.025953, 0.041018, 0.081381, 0.19326, 0.49696, 1.3090", \
-                        "0.020106, 0.025944, 0.041036, 0.081381, 0.19326, 0.49698, 1.3090", \
-                        "0.020215, 0.026059, 0.041115, 0.081407, 0.19326, 0.49698, 1.3089", \
-                        "0.020998, 0.026745, 0.041536, 0.081556, 0.19329, 0.49702, 1.3090", \
-                        "0.027772, 0.033381, 0.047317, 0.085536, 0.19460, 0.49703, 1.3091", \
-                        "0.040947, 0.047359, 0.061559, 0.095884, 0.19920, 0.49906, 1.3091");
+                    values ("0.022360, 0.028240, 0.043509, 0.084412, 0.19753, 0.50474, 1.3259", \
+                        "0.022309, 0.028201, 0.043508, 0.084409, 0.19755, 0.50472, 1.3259", \
+                        "0.022361, 0.028250, 0.043492, 0.084408, 0.19755, 0.50475, 1.3260", \
+                        "0.022386, 0.028303, 0.043559, 0.084411, 0.19752, 0.50472, 1.3261", \
+                        "0.023300, 0.028956, 0.043974, 0.084565, 0.19757, 0.50469, 1.3261", \
+                        "0.029895, 0.035292, 0.049518, 0.088403, 0.19897, 0.50477, 1.3260", \
+                        "0.042944, 0.048973, 0.062945, 0.098053, 0.20314, 0.50669, 1.3263");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0050279, 0.0061776, 0.0091327, 0.016821, 0.037187, 0.091548, 0.23669", \
-                        "0.0049439, 0.0060880, 0.0090420, 0.016738, 0.037128, 0.091476, 0.23662", \
-                        "0.0047634, 0.0058935, 0.0088529, 0.016574, 0.036981, 0.091359, 0.23652", \
-                        "0.0045361, 0.0056529, 0.0086003, 0.016340, 0.036780, 0.091167, 0.23632", \
-                        "0.0043243, 0.0054359, 0.0083642, 0.016101, 0.036564, 0.090985, 0.23615", \
-                        "0.0041679, 0.0052726, 0.0081878, 0.015907, 0.036371, 0.090826, 0.23604", \
-                        "0.0040571, 0.0051559, 0.0080585, 0.015762, 0.036223, 0.090687, 0.23591");
+                    values ("0.0048665, 0.0059999, 0.0089322, 0.016600, 0.036960, 0.091313, 0.23645", \
+                        "0.0047840, 0.0059116, 0.0088467, 0.016528, 0.036897, 0.091250, 0.23639", \
+                        "0.0046218, 0.0057405, 0.0086766, 0.016383, 0.036776, 0.091138, 0.23628", \
+                        "0.0044300, 0.0055407, 0.0084685, 0.016185, 0.036608, 0.090990, 0.23613", \
+                        "0.0042531, 0.0053564, 0.0082741, 0.015988, 0.036430, 0.090839, 0.23599", \
+                        "0.0041243, 0.0052204, 0.0081249, 0.015829, 0.036275, 0.090710, 0.23589", \
+                        "0.0040320, 0.0051243, 0.0080208, 0.015709, 0.036156, 0.090599, 0.23581");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0096055, 0.0086316, 0.0058959, -0.0016525, -0.021985, -0.076342, -0.22148", \
-                        "0.0094432, 0.0084703, 0.0057362, -0.0018096, -0.022143, -0.076497, -0.22164", \
-                        "0.0092779, 0.0082987, 0.0055577, -0.0019756, -0.022304, -0.076656, -0.22181", \
-                        "0.0091219, 0.0081247, 0.0053877, -0.0021192, -0.022433, -0.076776, -0.22190", \
-                        "0.0089408, 0.0079406, 0.0052058, -0.0022791, -0.022544, -0.076868, -0.22200", \
-                        "0.0088035, 0.0077928, 0.0050432, -0.0024372, -0.022662, -0.076953, -0.22208", \
-                        "0.0086961, 0.0076753, 0.0049084, -0.0025823, -0.022790, -0.077034, -0.22212");
+                    values ("0.0090955, 0.0080901, 0.0053055, -0.0022845, -0.022636, -0.076994, -0.22214", \
+                        "0.0089941, 0.0079888, 0.0052070, -0.0023796, -0.022731, -0.077090, -0.22224", \
+                        "0.0088822, 0.0078748, 0.0050951, -0.0024827, -0.022829, -0.077188, -0.22234", \
+                        "0.0087571, 0.0077462, 0.0049758, -0.0025808, -0.022908, -0.077260, -0.22241", \
+                        "0.0086244, 0.0076098, 0.0048447, -0.0026821, -0.022977, -0.077312, -0.22245", \
+                        "0.0085122, 0.0074903, 0.0047200, -0.0027912, -0.023051, -0.077361, -0.22249", \
+                        "0.0084267, 0.0073951, 0.0046134, -0.0029020, -0.023142, -0.077415, -0.22253");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062782, 0.072688, 0.097986, 0.16336, 0.33645, 0.79822, 2.0311", \
-                        "0.067703, 0.077592, 0.10282, 0.16839, 0.34151, 0.80325, 2.0361", \
-                        "0.079202, 0.088965, 0.11414, 0.17983, 0.35324, 0.81508, 2.0480", \
-                        "0.10171, 0.11158, 0.13676, 0.20260, 0.37620, 0.83813, 2.0711", \
-                        "0.13362, 0.14361, 0.16902, 0.23524, 0.40914, 0.87130, 2.1043", \
-                        "0.17461, 0.18511, 0.21069, 0.27664, 0.45102, 0.91365, 2.1469", \
-                        "0.21077, 0.22328, 0.25065, 0.31653, 0.49042, 0.95344, 2.1871");
+                    values ("0.064703, 0.075105, 0.10157, 0.17068, 0.35372, 0.84236, 2.1471", \
+                        "0.069642, 0.079982, 0.10651, 0.17571, 0.35884, 0.84745, 2.1522", \
+                        "0.081098, 0.091395, 0.11797, 0.18734, 0.37068, 0.85934, 2.1641", \
+                        "0.10276, 0.11309, 0.13962, 0.20909, 0.39264, 0.88148, 2.1863", \
+                        "0.13347, 0.14385, 0.17051, 0.24030, 0.42406, 0.91305, 2.2180", \
+                        "0.17228, 0.18303, 0.20984, 0.27936, 0.46366, 0.95297, 2.2579", \
+                        "0.20451, 0.21689, 0.24509, 0.31472, 0.49859, 0.98825, 2.2936");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.089296, 0.096062, 0.11121, 0.14590, 0.23343, 0.46580, 1.0862", \
-                        "0.095898, 0.10267, 0.11782, 0.15252, 0.24002, 0.47243, 1.0927", \
-                        "0.11273, 0.11947, 0.13460, 0.16933, 0.25688, 0.48925, 1.1096", \
-                        "0.15332, 0.16005, 0.17521, 0.21002, 0.29763, 0.53005, 1.1505", \
-                        "0.24785, 0.25467, 0.26996, 0.30495, 0.39270, 0.62519, 1.2456", \
-                        "0.43962, 0.44783, 0.46506, 0.50202, 0.59074, 0.82318, 1.4435", \
-                        "0.81200, 0.82306, 0.84516, 0.88710, 0.97789, 1.2113, 1.8315");
+                    values ("0.087314, 0.093812, 0.10866, 0.14331, 0.23128, 0.46488, 1.0886", \
+                        "0.094270, 0.10075, 0.11561, 0.15028, 0.23821, 0.47183, 1.0956", \
+                        "0.11136, 0.11784, 0.13270, 0.16741, 0.25534, 0.48900, 1.1128", \
+                        "0.15207, 0.15853, 0.17346, 0.20826, 0.29631, 0.52994, 1.1537", \
+                        "0.24630, 0.25289, 0.26796, 0.30295, 0.39109, 0.62480, 1.2486", \
+                        "0.43598, 0.44377, 0.46058, 0.49743, 0.58660, 0.82028, 1.4440", \
+                        "0.80435, 0.81472, 0.83597, 0.87739, 0.96846, 1.2032, 1.8268");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028616, 0.041096, 0.074763, 0.16520, 0.40716, 1.0528, 2.7771", \
-                        "0.028628, 0.041069, 0.074799, 0.16530, 0.40727, 1.0529, 2.7772", \
-                        "0.028645, 0.041109, 0.074805, 0.16527, 0.40726, 1.0529, 2.7774", \
-                        "0.029471, 0.041724, 0.075015, 0.16530, 0.40725, 1.0529, 2.7773", \
-                        "0.030998, 0.042919, 0.076112, 0.16618, 0.40746, 1.0529, 2.7774", \
-                        "0.034994, 0.046003, 0.077606, 0.16686, 0.40874, 1.0534, 2.7774", \
-                        "0.046406, 0.055645, 0.083401, 0.16850, 0.40920, 1.0549, 2.7777");
+                    values ("0.033941, 0.047155, 0.082823, 0.17864, 0.43490, 1.1189, 2.9453", \
+                        "0.033872, 0.047143, 0.082828, 0.17858, 0.43472, 1.1187, 2.9454", \
+                        "0.034009, 0.047122, 0.082769, 0.17856, 0.43484, 1.1188, 2.9454", \
+                        "0.034641, 0.047638, 0.082969, 0.17866, 0.43486, 1.1189, 2.9454", \
+                        "0.035873, 0.048683, 0.083905, 0.17930, 0.43494, 1.1189, 2.9453", \
+                        "0.039405, 0.051283, 0.085126, 0.17988, 0.43608, 1.1193, 2.9455", \
+                        "0.049429, 0.059606, 0.089949, 0.18115, 0.43643, 1.1201, 2.9458");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020093, 0.025927, 0.041022, 0.081387, 0.19326, 0.49697, 1.3090", \
-                        "0.020106, 0.025953, 0.041018, 0.081381, 0.19326, 0.49696, 1.3090", \
-                        "0.020106, 0.025944, 0.041036, 0.081381, 0.19326, 0.49698, 1.3090", \
-                        "0.020215, 0.026059, 0.041115, 0.081407, 0.19326, 0.49698, 1.3089", \
-                        "0.020998, 0.026745, 0.041536, 0.081556, 0.19329, 0.49702, 1.3090", \
-                        "0.027772, 0.033381, 0.047317, 0.085536, 0.19460, 0.49703, 1.3091", \
-                        "0.040947, 0.047359, 0.061559, 0.095884, 0.19920, 0.49906, 1.3091");
+                    values ("0.022360, 0.028240, 0.043509, 0.084412, 0.19753, 0.50474, 1.3259", \
+                        "0.022309, 0.028201, 0.043508, 0.084409, 0.19755, 0.50472, 1.3259", \
+                        "0.022361, 0.028250, 0.043492, 0.084408, 0.19755, 0.50475, 1.3260", \
+                        "0.022386, 0.028303, 0.043559, 0.084411, 0.19752, 0.50472, 1.3261", \
+                        "0.023300, 0.028956, 0.043974, 0.084565, 0.19757, 0.50469, 1.3261", \
+                        "0.029895, 0.035292, 0.049518, 0.088403, 0.19897, 0.50477, 1.3260", \
+                        "0.042944, 0.048973, 0.062945, 0.098053, 0.20314, 0.50669, 1.3263");
                 }
             }
         }

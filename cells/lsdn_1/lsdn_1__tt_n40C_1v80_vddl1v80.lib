@@ -52,13 +52,13 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v80") {
     }
     cell ("gatelabs__lsdn_1") {
         area : 40.038;
-        cell_leakage_power : 0.0091784;
+        cell_leakage_power : 0.0091785;
         leakage_power () {
-            value : 0.0091784;
+            value : 0.0091785;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0091784;
+            value : 0.0091785;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0021112;
-            rise_capacitance : 0.0021114;
-            fall_capacitance : 0.0021111;
+            capacitance : 0.0020575;
+            rise_capacitance : 0.0020578;
+            fall_capacitance : 0.0020573;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12986;
+            max_capacitance : 0.11891;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VDDL";
@@ -109,46 +109,46 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056238, 0.063759, 0.082821, 0.13187, 0.26115, 0.60549, 1.5250", \
-                        "0.060953, 0.068450, 0.087478, 0.13656, 0.26589, 0.61023, 1.5298", \
-                        "0.072242, 0.079680, 0.098612, 0.14779, 0.27721, 0.62171, 1.5413", \
-                        "0.094682, 0.10221, 0.12122, 0.17039, 0.30005, 0.64462, 1.5642", \
-                        "0.12676, 0.13462, 0.15378, 0.20316, 0.33301, 0.67785, 1.5976", \
-                        "0.16702, 0.17606, 0.19618, 0.24538, 0.37536, 0.72063, 1.6403", \
-                        "0.20028, 0.21241, 0.23676, 0.28745, 0.41674, 0.76185, 1.6820");
+                    values ("0.057145, 0.065098, 0.085213, 0.13711, 0.27433, 0.64024, 1.6171", \
+                        "0.061962, 0.069861, 0.089916, 0.14195, 0.27924, 0.64506, 1.6219", \
+                        "0.073335, 0.081155, 0.10117, 0.15331, 0.29075, 0.65669, 1.6336", \
+                        "0.095077, 0.10297, 0.12304, 0.17516, 0.31270, 0.67881, 1.6557", \
+                        "0.12604, 0.13414, 0.15435, 0.20659, 0.34438, 0.71060, 1.6877", \
+                        "0.16451, 0.17348, 0.19441, 0.24662, 0.38457, 0.75104, 1.7282", \
+                        "0.19458, 0.20635, 0.23077, 0.28421, 0.42176, 0.78832, 1.7658");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067276, 0.073031, 0.085935, 0.11560, 0.19061, 0.38964, 0.92086", \
-                        "0.073152, 0.078896, 0.091811, 0.12150, 0.19651, 0.39548, 0.92680", \
-                        "0.087772, 0.093488, 0.10640, 0.13612, 0.21114, 0.41022, 0.94142", \
-                        "0.12262, 0.12831, 0.14125, 0.17110, 0.24625, 0.44537, 0.97669", \
-                        "0.19242, 0.19883, 0.21276, 0.24366, 0.31907, 0.51828, 1.0496", \
-                        "0.31481, 0.32295, 0.33958, 0.37284, 0.44959, 0.64943, 1.1807", \
-                        "0.52876, 0.53992, 0.56210, 0.60254, 0.68252, 0.88236, 1.4145");
+                    values ("0.066388, 0.071925, 0.084623, 0.11431, 0.18970, 0.38986, 0.92425", \
+                        "0.072472, 0.078013, 0.090716, 0.12042, 0.19581, 0.39597, 0.93036", \
+                        "0.087257, 0.092796, 0.10552, 0.13527, 0.21068, 0.41091, 0.94528", \
+                        "0.12221, 0.12772, 0.14051, 0.17039, 0.24590, 0.44618, 0.98059", \
+                        "0.19121, 0.19733, 0.21102, 0.24197, 0.31778, 0.51809, 1.0525", \
+                        "0.31192, 0.31963, 0.33567, 0.36871, 0.44582, 0.64686, 1.1812", \
+                        "0.52279, 0.53315, 0.55442, 0.59406, 0.67415, 0.87520, 1.4105");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022057, 0.031194, 0.056244, 0.12411, 0.30577, 0.79095, 2.0860", \
-                        "0.022060, 0.031230, 0.056292, 0.12411, 0.30574, 0.79091, 2.0859", \
-                        "0.022096, 0.031259, 0.056240, 0.12421, 0.30599, 0.79089, 2.0859", \
-                        "0.023066, 0.032020, 0.056648, 0.12421, 0.30590, 0.79078, 2.0861", \
-                        "0.025627, 0.033953, 0.057820, 0.12494, 0.30629, 0.79097, 2.0861", \
-                        "0.032274, 0.039492, 0.060965, 0.12576, 0.30684, 0.79150, 2.0862", \
-                        "0.046390, 0.053464, 0.071889, 0.12981, 0.30753, 0.79258, 2.0868");
+                    values ("0.026063, 0.035999, 0.062806, 0.13534, 0.32915, 0.84683, 2.2297", \
+                        "0.026116, 0.036006, 0.062858, 0.13535, 0.32936, 0.84694, 2.2298", \
+                        "0.026158, 0.035971, 0.062866, 0.13537, 0.32940, 0.84700, 2.2298", \
+                        "0.027029, 0.036670, 0.063137, 0.13535, 0.32920, 0.84691, 2.2298", \
+                        "0.029115, 0.038249, 0.064007, 0.13601, 0.32951, 0.84715, 2.2295", \
+                        "0.034826, 0.042924, 0.066644, 0.13663, 0.33006, 0.84759, 2.2299", \
+                        "0.048079, 0.055579, 0.075946, 0.13981, 0.33042, 0.84798, 2.2302");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016473, 0.021473, 0.034323, 0.068910, 0.16459, 0.42383, 1.1169", \
-                        "0.016484, 0.021479, 0.034346, 0.068899, 0.16459, 0.42387, 1.1168", \
-                        "0.016539, 0.021522, 0.034382, 0.068920, 0.16460, 0.42386, 1.1168", \
-                        "0.016753, 0.021732, 0.034505, 0.068956, 0.16460, 0.42387, 1.1169", \
-                        "0.020432, 0.025185, 0.037421, 0.070721, 0.16493, 0.42387, 1.1168", \
-                        "0.028472, 0.033388, 0.045027, 0.075773, 0.16757, 0.42478, 1.1169", \
-                        "0.042517, 0.048711, 0.061608, 0.089956, 0.17316, 0.42645, 1.1183");
+                    values ("0.018416, 0.023471, 0.036593, 0.071722, 0.16869, 0.43147, 1.1340", \
+                        "0.018421, 0.023465, 0.036591, 0.071733, 0.16869, 0.43145, 1.1341", \
+                        "0.018446, 0.023503, 0.036611, 0.071726, 0.16867, 0.43151, 1.1340", \
+                        "0.018634, 0.023673, 0.036684, 0.071748, 0.16868, 0.43153, 1.1341", \
+                        "0.022189, 0.027028, 0.039505, 0.073535, 0.16906, 0.43153, 1.1341", \
+                        "0.030158, 0.034910, 0.046565, 0.078151, 0.17160, 0.43247, 1.1340", \
+                        "0.044314, 0.050079, 0.062626, 0.091318, 0.17664, 0.43399, 1.1354");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0065118, 0.0079735, 0.011747, 0.021525, 0.047330, 0.11615, 0.29985", \
-                        "0.0063476, 0.0077992, 0.011567, 0.021356, 0.047171, 0.11599, 0.29969", \
-                        "0.0060604, 0.0074971, 0.011249, 0.021056, 0.046904, 0.11573, 0.29945", \
-                        "0.0057458, 0.0071686, 0.010902, 0.020714, 0.046598, 0.11547, 0.29920", \
-                        "0.0055104, 0.0069147, 0.010633, 0.020437, 0.046356, 0.11528, 0.29902", \
-                        "0.0053972, 0.0067931, 0.010490, 0.020266, 0.046193, 0.11512, 0.29893", \
-                        "0.0054550, 0.0068417, 0.010513, 0.020266, 0.046178, 0.11514, 0.29896");
+                    values ("0.0063521, 0.0077979, 0.011539, 0.021281, 0.047069, 0.11588, 0.29958", \
+                        "0.0062078, 0.0076440, 0.011381, 0.021134, 0.046929, 0.11574, 0.29944", \
+                        "0.0059584, 0.0073799, 0.011107, 0.020882, 0.046712, 0.11554, 0.29924", \
+                        "0.0056919, 0.0071023, 0.010816, 0.020599, 0.046459, 0.11532, 0.29903", \
+                        "0.0054964, 0.0068937, 0.010595, 0.020372, 0.046253, 0.11515, 0.29888", \
+                        "0.0054074, 0.0067966, 0.010481, 0.020238, 0.046130, 0.11505, 0.29882", \
+                        "0.0054840, 0.0068634, 0.010530, 0.020267, 0.046154, 0.11508, 0.29889");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011887, 0.010678, 0.0072423, -0.0022810, -0.027988, -0.096764, -0.28046", \
-                        "0.011708, 0.010479, 0.0070518, -0.0024662, -0.028174, -0.096927, -0.28062", \
-                        "0.011503, 0.010260, 0.0068222, -0.0026782, -0.028371, -0.097141, -0.28082", \
-                        "0.011251, 0.010002, 0.0065689, -0.0028987, -0.028546, -0.097290, -0.28094", \
-                        "0.011051, 0.0097933, 0.0063379, -0.0031022, -0.028694, -0.097396, -0.28104", \
-                        "0.010952, 0.0096657, 0.0061889, -0.0032583, -0.028804, -0.097455, -0.28108", \
-                        "0.011015, 0.0097128, 0.0062002, -0.0032692, -0.028805, -0.097407, -0.28099");
+                    values ("0.011276, 0.010012, 0.0065036, -0.0030835, -0.028829, -0.097619, -0.28132", \
+                        "0.011153, 0.0098880, 0.0063829, -0.0031979, -0.028941, -0.097731, -0.28143", \
+                        "0.011000, 0.0097307, 0.0062311, -0.0033315, -0.029060, -0.097846, -0.28155", \
+                        "0.010815, 0.0095400, 0.0060524, -0.0034705, -0.029163, -0.097929, -0.28162", \
+                        "0.010664, 0.0093798, 0.0058890, -0.0036016, -0.029247, -0.097986, -0.28167", \
+                        "0.010593, 0.0092930, 0.0057872, -0.0037022, -0.029304, -0.098003, -0.28166", \
+                        "0.010680, 0.0093707, 0.0058398, -0.0036676, -0.029253, -0.097908, -0.28154");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsdn_1__tt_n40C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056238, 0.063759, 0.082821, 0.13187, 0.26115, 0.60549, 1.5250", \
-                        "0.060953, 0.068450, 0.087478, 0.13656, 0.26589, 0.61023, 1.5298", \
-                        "0.072242, 0.079680, 0.098612, 0.14779, 0.27721, 0.62171, 1.5413", \
-                        "0.094682, 0.10221, 0.12122, 0.17039, 0.30005, 0.64462, 1.5642", \
-                        "0.12676, 0.13462, 0.15378, 0.20316, 0.33301, 0.67785, 1.5976", \
-                        "0.16702, 0.17606, 0.19618, 0.24538, 0.37536, 0.72063, 1.6403", \
-                        "0.20028, 0.21241, 0.23676, 0.28745, 0.41674, 0.76185, 1.6820");
+                    values ("0.057145, 0.065098, 0.085213, 0.13711, 0.27433, 0.64024, 1.6171", \
+                        "0.061962, 0.069861, 0.089916, 0.14195, 0.27924, 0.64506, 1.6219", \
+                        "0.073335, 0.081155, 0.10117, 0.15331, 0.29075, 0.65669, 1.6336", \
+                        "0.095077, 0.10297, 0.12304, 0.17516, 0.31270, 0.67881, 1.6557", \
+                        "0.12604, 0.13414, 0.15435, 0.20659, 0.34438, 0.71060, 1.6877", \
+                        "0.16451, 0.17348, 0.19441, 0.24662, 0.38457, 0.75104, 1.7282", \
+                        "0.19458, 0.20635, 0.23077, 0.28421, 0.42176, 0.78832, 1.7658");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067276, 0.073031, 0.085935, 0.11560, 0.19061, 0.38964, 0.92086", \
-                        "0.073152, 0.078896, 0.091811, 0.12150, 0.19651, 0.39548, 0.92680", \
-                        "0.087772, 0.093488, 0.10640, 0.13612, 0.21114, 0.41022, 0.94142", \
-                        "0.12262, 0.12831, 0.14125, 0.17110, 0.24625, 0.44537, 0.97669", \
-                        "0.19242, 0.19883, 0.21276, 0.24366, 0.31907, 0.51828, 1.0496", \
-                        "0.31481, 0.32295, 0.33958, 0.37284, 0.44959, 0.64943, 1.1807", \
-                        "0.52876, 0.53992, 0.56210, 0.60254, 0.68252, 0.88236, 1.4145");
+                    values ("0.066388, 0.071925, 0.084623, 0.11431, 0.18970, 0.38986, 0.92425", \
+                        "0.072472, 0.078013, 0.090716, 0.12042, 0.19581, 0.39597, 0.93036", \
+                        "0.087257, 0.092796, 0.10552, 0.13527, 0.21068, 0.41091, 0.94528", \
+                        "0.12221, 0.12772, 0.14051, 0.17039, 0.24590, 0.44618, 0.98059", \
+                        "0.19121, 0.19733, 0.21102, 0.24197, 0.31778, 0.51809, 1.0525", \
+                        "0.31192, 0.31963, 0.33567, 0.36871, 0.44582, 0.64686, 1.1812", \
+                        "0.52279, 0.53315, 0.55442, 0.59406, 0.67415, 0.87520, 1.4105");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022057, 0.031194, 0.056244, 0.12411, 0.30577, 0.79095, 2.0860", \
-                        "0.022060, 0.031230, 0.056292, 0.12411, 0.30574, 0.79091, 2.0859", \
-                        "0.022096, 0.031259, 0.056240, 0.12421, 0.30599, 0.79089, 2.0859", \
-                        "0.023066, 0.032020, 0.056648, 0.12421, 0.30590, 0.79078, 2.0861", \
-                        "0.025627, 0.033953, 0.057820, 0.12494, 0.30629, 0.79097, 2.0861", \
-                        "0.032274, 0.039492, 0.060965, 0.12576, 0.30684, 0.79150, 2.0862", \
-                        "0.046390, 0.053464, 0.071889, 0.12981, 0.30753, 0.79258, 2.0868");
+                    values ("0.026063, 0.035999, 0.062806, 0.13534, 0.32915, 0.84683, 2.2297", \
+                        "0.026116, 0.036006, 0.062858, 0.13535, 0.32936, 0.84694, 2.2298", \
+                        "0.026158, 0.035971, 0.062866, 0.13537, 0.32940, 0.84700, 2.2298", \
+                        "0.027029, 0.036670, 0.063137, 0.13535, 0.32920, 0.84691, 2.2298", \
+                        "0.029115, 0.038249, 0.064007, 0.13601, 0.32951, 0.84715, 2.2295", \
+                        "0.034826, 0.042924, 0.066644, 0.13663, 0.33006, 0.84759, 2.2299", \
+                        "0.048079, 0.055579, 0.075946, 0.13981, 0.33042, 0.84798, 2.2302");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016473, 0.021473, 0.034323, 0.068910, 0.16459, 0.42383, 1.1169", \
-                        "0.016484, 0.021479, 0.034346, 0.068899, 0.16459, 0.42387, 1.1168", \
-                        "0.016539, 0.021522, 0.034382, 0.068920, 0.16460, 0.42386, 1.1168", \
-                        "0.016753, 0.021732, 0.034505, 0.068956, 0.16460, 0.42387, 1.1169", \
-                        "0.020432, 0.025185, 0.037421, 0.070721, 0.16493, 0.42387, 1.1168", \
-                        "0.028472, 0.033388, 0.045027, 0.075773, 0.16757, 0.42478, 1.1169", \
-                        "0.042517, 0.048711, 0.061608, 0.089956, 0.17316, 0.42645, 1.1183");
+                    values ("0.018416, 0.023471, 0.036593, 0.071722, 0.16869, 0.43147, 1.1340", \
+                        "0.018421, 0.023465, 0.036591, 0.071733, 0.16869, 0.43145, 1.1341", \
+                        "0.018446, 0.023503, 0.036611, 0.071726, 0.16867, 0.43151, 1.1340", \
+                        "0.018634, 0.023673, 0.036684, 0.071748, 0.16868, 0.43153, 1.1341", \
+                        "0.022189, 0.027028, 0.039505, 0.073535, 0.16906, 0.43153, 1.1341", \
+                        "0.030158, 0.034910, 0.046565, 0.078151, 0.17160, 0.43247, 1.1340", \
+                        "0.044314, 0.050079, 0.062626, 0.091318, 0.17664, 0.43399, 1.1354");
                 }
             }
         }

@@ -52,13 +52,13 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v00") {
     }
     cell ("gatelabs__lsiso_1") {
         area : 47.546;
-        cell_leakage_power : 0.037446;
+        cell_leakage_power : 0.037445;
         leakage_power () {
-            value : 0.038928;
+            value : 0.038927;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.038358;
+            value : 0.038357;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v00") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0045582;
-            rise_capacitance : 0.0045586;
-            fall_capacitance : 0.0045578;
+            capacitance : 0.0045974;
+            rise_capacitance : 0.0045977;
+            fall_capacitance : 0.0045971;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v00") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022597;
-            rise_capacitance : 0.0022586;
-            fall_capacitance : 0.0022609;
+            capacitance : 0.0023722;
+            rise_capacitance : 0.0023682;
+            fall_capacitance : 0.0023763;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.076223;
+            max_capacitance : 0.070130;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16420, 0.17958, 0.21187, 0.29018, 0.50072, 1.0623, 2.5588", \
-                        "0.17158, 0.18692, 0.21925, 0.29754, 0.50812, 1.0697, 2.5662", \
-                        "0.18949, 0.20487, 0.23714, 0.31542, 0.52598, 1.0876, 2.5840", \
-                        "0.23346, 0.24884, 0.28109, 0.35932, 0.56966, 1.1313, 2.6279", \
-                        "0.34342, 0.35868, 0.39075, 0.46867, 0.67848, 1.2399, 2.7368", \
-                        "0.61380, 0.62861, 0.65992, 0.73697, 0.94538, 1.5056, 3.0025", \
-                        "1.2341, 1.2485, 1.2790, 1.3549, 1.5612, 2.1188, 3.6140");
+                    values ("0.17986, 0.19411, 0.22606, 0.30849, 0.52948, 1.1185, 2.6889", \
+                        "0.18771, 0.20185, 0.23381, 0.31624, 0.53723, 1.1262, 2.6967", \
+                        "0.20583, 0.22007, 0.25199, 0.33440, 0.55541, 1.1445, 2.7149", \
+                        "0.24962, 0.26385, 0.29576, 0.37804, 0.59893, 1.1881, 2.7587", \
+                        "0.35724, 0.37130, 0.40318, 0.48524, 0.70575, 1.2949, 2.8657", \
+                        "0.62111, 0.63496, 0.66640, 0.74775, 0.96706, 1.5554, 3.1262", \
+                        "1.2319, 1.2455, 1.2763, 1.3562, 1.5732, 2.1588, 3.7282");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.68364, 0.68934, 0.70178, 0.72651, 0.77543, 0.88581, 1.1705", \
-                        "0.68854, 0.69425, 0.70672, 0.73144, 0.78034, 0.89073, 1.1753", \
-                        "0.70233, 0.70809, 0.72055, 0.74527, 0.79423, 0.90467, 1.1895", \
-                        "0.74016, 0.74587, 0.75824, 0.78289, 0.83186, 0.94229, 1.2269", \
-                        "0.83669, 0.84240, 0.85480, 0.87941, 0.92822, 1.0384, 1.3232", \
-                        "1.0682, 1.0740, 1.0864, 1.1111, 1.1601, 1.2704, 1.5548", \
-                        "1.6147, 1.6205, 1.6329, 1.6577, 1.7067, 1.8173, 2.1019");
+                    values ("0.65084, 0.65661, 0.66943, 0.69558, 0.74890, 0.87221, 1.1918", \
+                        "0.65580, 0.66160, 0.67445, 0.70061, 0.75394, 0.87719, 1.1967", \
+                        "0.66981, 0.67557, 0.68843, 0.71456, 0.76794, 0.89127, 1.2107", \
+                        "0.70765, 0.71340, 0.72620, 0.75228, 0.80563, 0.92883, 1.2484", \
+                        "0.80399, 0.80969, 0.82252, 0.84852, 0.90189, 1.0248, 1.3443", \
+                        "1.0349, 1.0407, 1.0535, 1.0797, 1.1331, 1.2563, 1.5756", \
+                        "1.5802, 1.5859, 1.5988, 1.6250, 1.6785, 1.8015, 2.1211");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075767, 0.087119, 0.11814, 0.21850, 0.51396, 1.3068, 3.4243", \
-                        "0.075710, 0.087258, 0.11812, 0.21847, 0.51393, 1.3067, 3.4244", \
-                        "0.075648, 0.087213, 0.11808, 0.21849, 0.51381, 1.3067, 3.4245", \
-                        "0.075586, 0.087120, 0.11804, 0.21853, 0.51387, 1.3069, 3.4245", \
-                        "0.075170, 0.086519, 0.11776, 0.21829, 0.51399, 1.3069, 3.4245", \
-                        "0.073377, 0.084924, 0.11696, 0.21850, 0.51388, 1.3068, 3.4244", \
-                        "0.075201, 0.085896, 0.11736, 0.21858, 0.51397, 1.3070, 3.4244");
+                    values ("0.080723, 0.092961, 0.12794, 0.23786, 0.55107, 1.3901, 3.6304", \
+                        "0.080675, 0.092841, 0.12780, 0.23789, 0.55119, 1.3900, 3.6304", \
+                        "0.080768, 0.092941, 0.12790, 0.23782, 0.55122, 1.3900, 3.6302", \
+                        "0.080681, 0.092760, 0.12802, 0.23790, 0.55114, 1.3901, 3.6305", \
+                        "0.080139, 0.092479, 0.12785, 0.23797, 0.55126, 1.3899, 3.6302", \
+                        "0.078814, 0.091320, 0.12734, 0.23780, 0.55127, 1.3901, 3.6305", \
+                        "0.081035, 0.092871, 0.12813, 0.23795, 0.55127, 1.3902, 3.6303");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025808, 0.029605, 0.038342, 0.057970, 0.10611, 0.23939, 0.61326", \
-                        "0.025831, 0.029613, 0.038344, 0.057976, 0.10612, 0.23936, 0.61317", \
-                        "0.025843, 0.029590, 0.038338, 0.057991, 0.10613, 0.23939, 0.61328", \
-                        "0.025815, 0.029637, 0.038358, 0.057995, 0.10613, 0.23935, 0.61319", \
-                        "0.025866, 0.029626, 0.038358, 0.058033, 0.10612, 0.23935, 0.61320", \
-                        "0.025866, 0.029616, 0.038394, 0.058016, 0.10615, 0.23940, 0.61321", \
-                        "0.025876, 0.029617, 0.038391, 0.058023, 0.10616, 0.23939, 0.61317");
+                    values ("0.028675, 0.032701, 0.042306, 0.064733, 0.12125, 0.27759, 0.71214", \
+                        "0.028691, 0.032720, 0.042314, 0.064732, 0.12135, 0.27759, 0.71217", \
+                        "0.028697, 0.032736, 0.042321, 0.064761, 0.12134, 0.27784, 0.71224", \
+                        "0.028682, 0.032726, 0.042333, 0.064764, 0.12129, 0.27762, 0.71267", \
+                        "0.028693, 0.032731, 0.042333, 0.064765, 0.12129, 0.27762, 0.71259", \
+                        "0.028711, 0.032729, 0.042333, 0.064794, 0.12134, 0.27759, 0.71256", \
+                        "0.028701, 0.032741, 0.042346, 0.064784, 0.12134, 0.27758, 0.71227");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044417, 0.045860, 0.049904, 0.061144, 0.091589, 0.17263, 0.38812", \
-                        "0.044322, 0.045761, 0.049825, 0.061079, 0.091481, 0.17246, 0.38789", \
-                        "0.044367, 0.045807, 0.049868, 0.061109, 0.091520, 0.17252, 0.38796", \
-                        "0.045248, 0.046697, 0.050756, 0.061983, 0.092369, 0.17336, 0.38883", \
-                        "0.049453, 0.050898, 0.054964, 0.066149, 0.096456, 0.17744, 0.39294", \
-                        "0.063557, 0.064998, 0.069015, 0.080073, 0.11016, 0.19099, 0.40652", \
-                        "0.096463, 0.097879, 0.10184, 0.11276, 0.14249, 0.22292, 0.43826");
+                    values ("0.041235, 0.042721, 0.046828, 0.058089, 0.088462, 0.16937, 0.38442", \
+                        "0.041160, 0.042645, 0.046755, 0.058017, 0.088396, 0.16930, 0.38435", \
+                        "0.041234, 0.042720, 0.046826, 0.058084, 0.088461, 0.16937, 0.38443", \
+                        "0.042020, 0.043517, 0.047621, 0.058853, 0.089219, 0.17014, 0.38522", \
+                        "0.045513, 0.047004, 0.051110, 0.062324, 0.092627, 0.17356, 0.38868", \
+                        "0.057426, 0.058915, 0.062983, 0.074092, 0.10421, 0.18506, 0.40024", \
+                        "0.086449, 0.087901, 0.091901, 0.10283, 0.13259, 0.21302, 0.42807");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069945, 0.068388, 0.064300, 0.053301, 0.023377, -0.057231, -0.27279", \
-                        "0.069459, 0.067901, 0.063825, 0.052836, 0.022855, -0.057705, -0.27324", \
-                        "0.068709, 0.067151, 0.063068, 0.052052, 0.022115, -0.058435, -0.27400", \
-                        "0.067865, 0.066299, 0.062192, 0.051176, 0.021239, -0.059326, -0.27490", \
-                        "0.067131, 0.065556, 0.061439, 0.050430, 0.020494, -0.060075, -0.27563", \
-                        "0.066488, 0.064931, 0.060820, 0.049807, 0.019891, -0.060686, -0.27624", \
-                        "0.066511, 0.064967, 0.060852, 0.049833, 0.019927, -0.060592, -0.27612");
+                    values ("0.061618, 0.060071, 0.055976, 0.044931, 0.014930, -0.065674, -0.28127", \
+                        "0.061164, 0.059624, 0.055529, 0.044489, 0.014489, -0.066130, -0.28172", \
+                        "0.060476, 0.058934, 0.054843, 0.043797, 0.013799, -0.066800, -0.28240", \
+                        "0.059677, 0.058130, 0.054022, 0.042965, 0.012969, -0.067657, -0.28322", \
+                        "0.058979, 0.057425, 0.053316, 0.042248, 0.012260, -0.068369, -0.28395", \
+                        "0.058381, 0.056834, 0.052726, 0.041677, 0.011688, -0.068904, -0.28449", \
+                        "0.058684, 0.057140, 0.053034, 0.041989, 0.012014, -0.068607, -0.28416");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16420, 0.17958, 0.21187, 0.29018, 0.50072, 1.0623, 2.5588", \
-                        "0.17158, 0.18692, 0.21925, 0.29754, 0.50812, 1.0697, 2.5662", \
-                        "0.18949, 0.20487, 0.23714, 0.31542, 0.52598, 1.0876, 2.5840", \
-                        "0.23346, 0.24884, 0.28109, 0.35932, 0.56966, 1.1313, 2.6279", \
-                        "0.34342, 0.35868, 0.39075, 0.46867, 0.67848, 1.2399, 2.7368", \
-                        "0.61380, 0.62861, 0.65992, 0.73697, 0.94538, 1.5056, 3.0025", \
-                        "1.2341, 1.2485, 1.2790, 1.3549, 1.5612, 2.1188, 3.6140");
+                    values ("0.17986, 0.19411, 0.22606, 0.30849, 0.52948, 1.1185, 2.6889", \
+                        "0.18771, 0.20185, 0.23381, 0.31624, 0.53723, 1.1262, 2.6967", \
+                        "0.20583, 0.22007, 0.25199, 0.33440, 0.55541, 1.1445, 2.7149", \
+                        "0.24962, 0.26385, 0.29576, 0.37804, 0.59893, 1.1881, 2.7587", \
+                        "0.35724, 0.37130, 0.40318, 0.48524, 0.70575, 1.2949, 2.8657", \
+                        "0.62111, 0.63496, 0.66640, 0.74775, 0.96706, 1.5554, 3.1262", \
+                        "1.2319, 1.2455, 1.2763, 1.3562, 1.5732, 2.1588, 3.7282");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.68364, 0.68934, 0.70178, 0.72651, 0.77543, 0.88581, 1.1705", \
-                        "0.68854, 0.69425, 0.70672, 0.73144, 0.78034, 0.89073, 1.1753", \
-                        "0.70233, 0.70809, 0.72055, 0.74527, 0.79423, 0.90467, 1.1895", \
-                        "0.74016, 0.74587, 0.75824, 0.78289, 0.83186, 0.94229, 1.2269", \
-                        "0.83669, 0.84240, 0.85480, 0.87941, 0.92822, 1.0384, 1.3232", \
-                        "1.0682, 1.0740, 1.0864, 1.1111, 1.1601, 1.2704, 1.5548", \
-                        "1.6147, 1.6205, 1.6329, 1.6577, 1.7067, 1.8173, 2.1019");
+                    values ("0.65084, 0.65661, 0.66943, 0.69558, 0.74890, 0.87221, 1.1918", \
+                        "0.65580, 0.66160, 0.67445, 0.70061, 0.75394, 0.87719, 1.1967", \
+                        "0.66981, 0.67557, 0.68843, 0.71456, 0.76794, 0.89127, 1.2107", \
+                        "0.70765, 0.71340, 0.72620, 0.75228, 0.80563, 0.92883, 1.2484", \
+                        "0.80399, 0.80969, 0.82252, 0.84852, 0.90189, 1.0248, 1.3443", \
+                        "1.0349, 1.0407, 1.0535, 1.0797, 1.1331, 1.2563, 1.5756", \
+                        "1.5802, 1.5859, 1.5988, 1.6250, 1.6785, 1.8015, 2.1211");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075767, 0.087119, 0.11814, 0.21850, 0.51396, 1.3068, 3.4243", \
-                        "0.075710, 0.087258, 0.11812, 0.21847, 0.51393, 1.3067, 3.4244", \
-                        "0.075648, 0.087213, 0.11808, 0.21849, 0.51381, 1.3067, 3.4245", \
-                        "0.075586, 0.087120, 0.11804, 0.21853, 0.51387, 1.3069, 3.4245", \
-                        "0.075170, 0.086519, 0.11776, 0.21829, 0.51399, 1.3069, 3.4245", \
-                        "0.073377, 0.084924, 0.11696, 0.21850, 0.51388, 1.3068, 3.4244", \
-                        "0.075201, 0.085896, 0.11736, 0.21858, 0.51397, 1.3070, 3.4244");
+                    values ("0.080723, 0.092961, 0.12794, 0.23786, 0.55107, 1.3901, 3.6304", \
+                        "0.080675, 0.092841, 0.12780, 0.23789, 0.55119, 1.3900, 3.6304", \
+                        "0.080768, 0.092941, 0.12790, 0.23782, 0.55122, 1.3900, 3.6302", \
+                        "0.080681, 0.092760, 0.12802, 0.23790, 0.55114, 1.3901, 3.6305", \
+                        "0.080139, 0.092479, 0.12785, 0.23797, 0.55126, 1.3899, 3.6302", \
+                        "0.078814, 0.091320, 0.12734, 0.23780, 0.55127, 1.3901, 3.6305", \
+                        "0.081035, 0.092871, 0.12813, 0.23795, 0.55127, 1.3902, 3.6303");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025808, 0.029605, 0.038342, 0.057970, 0.10611, 0.23939, 0.61326", \
-                        "0.025831, 0.029613, 0.038344, 0.057976, 0.10612, 0.23936, 0.61317", \
-                        "0.025843, 0.029590, 0.038338, 0.057991, 0.10613, 0.23939, 0.61328", \
-                        "0.025815, 0.029637, 0.038358, 0.057995, 0.10613, 0.23935, 0.61319", \
-                        "0.025866, 0.029626, 0.038358, 0.058033, 0.10612, 0.23935, 0.61320", \
-                        "0.025866, 0.029616, 0.038394, 0.058016, 0.10615, 0.23940, 0.61321", \
-                        "0.025876, 0.029617, 0.038391, 0.058023, 0.10616, 0.23939, 0.61317");
+                    values ("0.028675, 0.032701, 0.042306, 0.064733, 0.12125, 0.27759, 0.71214", \
+                        "0.028691, 0.032720, 0.042314, 0.064732, 0.12135, 0.27759, 0.71217", \
+                        "0.028697, 0.032736, 0.042321, 0.064761, 0.12134, 0.27784, 0.71224", \
+                        "0.028682, 0.032726, 0.042333, 0.064764, 0.12129, 0.27762, 0.71267", \
+                        "0.028693, 0.032731, 0.042333, 0.064765, 0.12129, 0.27762, 0.71259", \
+                        "0.028711, 0.032729, 0.042333, 0.064794, 0.12134, 0.27759, 0.71256", \
+                        "0.028701, 0.032741, 0.042346, 0.064784, 0.12134, 0.27758, 0.71227");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.055105, 0.066910, 0.097556, 0.17729, 0.38780, 0.94817, 2.4437", \
-                        "0.058728, 0.070389, 0.10098, 0.18111, 0.39211, 0.95285, 2.4486", \
-                        "0.067790, 0.079252, 0.10956, 0.18950, 0.40096, 0.96223, 2.4583", \
-                        "0.085446, 0.098535, 0.12936, 0.20899, 0.42033, 0.98210, 2.4787", \
-                        "0.11428, 0.13111, 0.16988, 0.25562, 0.46650, 1.0281, 2.5252", \
-                        "0.17383, 0.19504, 0.24435, 0.35116, 0.57773, 1.1376, 2.6337", \
-                        "0.29899, 0.32625, 0.38907, 0.52531, 0.80762, 1.3986, 2.8898");
+                    values ("0.063933, 0.076459, 0.10863, 0.19234, 0.41323, 1.0014, 2.5712", \
+                        "0.067338, 0.079715, 0.11203, 0.19617, 0.41761, 1.0061, 2.5760", \
+                        "0.076154, 0.088341, 0.12037, 0.20455, 0.42652, 1.0155, 2.5857", \
+                        "0.094738, 0.10790, 0.13983, 0.22371, 0.44576, 1.0353, 2.6061", \
+                        "0.12545, 0.14221, 0.18152, 0.26996, 0.49152, 1.0812, 2.6526", \
+                        "0.18862, 0.20938, 0.25863, 0.36742, 0.60218, 1.1901, 2.7607", \
+                        "0.31968, 0.34601, 0.40806, 0.54562, 0.83519, 1.4499, 3.0158");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013545, 0.016006, 0.022181, 0.037723, 0.078049, 0.18480, 0.46932", \
-                        "0.017906, 0.020287, 0.026275, 0.041768, 0.082088, 0.18883, 0.47337", \
-                        "0.023780, 0.027379, 0.035311, 0.051435, 0.091639, 0.19834, 0.48281", \
-                        "0.028466, 0.033866, 0.045887, 0.069842, 0.11412, 0.22048, 0.50483", \
-                        "0.026546, 0.034549, 0.052559, 0.088892, 0.15542, 0.27246, 0.55593", \
-                        "0.0038403, 0.015711, 0.042540, 0.097034, 0.19759, 0.37189, 0.67556", \
-                        "-0.074296, -0.056998, -0.017378, 0.063847, 0.21460, 0.47752, 0.92021");
+                    values ("0.016323, 0.019093, 0.026052, 0.043600, 0.089139, 0.20974, 0.53093", \
+                        "0.020661, 0.023261, 0.030083, 0.047605, 0.093154, 0.21377, 0.53494", \
+                        "0.027805, 0.031463, 0.039661, 0.057215, 0.10268, 0.22324, 0.54442", \
+                        "0.034483, 0.039945, 0.052269, 0.077250, 0.12507, 0.24532, 0.56638", \
+                        "0.035696, 0.043762, 0.062102, 0.099793, 0.16973, 0.29689, 0.61722", \
+                        "0.017871, 0.029665, 0.056823, 0.11298, 0.21833, 0.40267, 0.73574", \
+                        "-0.053087, -0.035887, 0.0040815, 0.087280, 0.24443, 0.52178, 0.99170");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047992, 0.063662, 0.10547, 0.21681, 0.51383, 1.3069, 3.4243", \
-                        "0.047988, 0.063679, 0.10547, 0.21692, 0.51387, 1.3069, 3.4244", \
-                        "0.048254, 0.063697, 0.10550, 0.21689, 0.51385, 1.3067, 3.4245", \
-                        "0.056911, 0.070257, 0.10834, 0.21696, 0.51391, 1.3069, 3.4242", \
-                        "0.079333, 0.093579, 0.12959, 0.22676, 0.51394, 1.3069, 3.4245", \
-                        "0.11504, 0.13182, 0.17412, 0.27488, 0.53549, 1.3070, 3.4245", \
-                        "0.18185, 0.19978, 0.24792, 0.36740, 0.64146, 1.3473, 3.4245");
+                    values ("0.058276, 0.074870, 0.11916, 0.23703, 0.55111, 1.3901, 3.6303", \
+                        "0.058271, 0.074859, 0.11916, 0.23675, 0.55113, 1.3901, 3.6305", \
+                        "0.058373, 0.074755, 0.11913, 0.23697, 0.55102, 1.3901, 3.6304", \
+                        "0.065766, 0.080350, 0.12124, 0.23700, 0.55115, 1.3901, 3.6305", \
+                        "0.089528, 0.10410, 0.14123, 0.24567, 0.55110, 1.3901, 3.6304", \
+                        "0.12708, 0.14432, 0.18779, 0.29284, 0.57070, 1.3901, 3.6305", \
+                        "0.19711, 0.21570, 0.26472, 0.38836, 0.67514, 1.4264, 3.6306");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010576, 0.013567, 0.021139, 0.040946, 0.093831, 0.23521, 0.61300", \
-                        "0.012294, 0.014636, 0.021388, 0.040908, 0.093829, 0.23524, 0.61306", \
-                        "0.018987, 0.021491, 0.027178, 0.043198, 0.093822, 0.23525, 0.61299", \
-                        "0.030447, 0.034174, 0.042520, 0.059337, 0.10041, 0.23530, 0.61309", \
-                        "0.050644, 0.056398, 0.068667, 0.093368, 0.13926, 0.24917, 0.61309", \
-                        "0.088558, 0.097162, 0.11557, 0.15184, 0.21889, 0.33739, 0.63778", \
-                        "0.16206, 0.17518, 0.20370, 0.25776, 0.35550, 0.52859, 0.82782");
+                    values ("0.014061, 0.017459, 0.026237, 0.049416, 0.11142, 0.27688, 0.71762", \
+                        "0.015157, 0.018054, 0.026234, 0.049374, 0.11144, 0.27678, 0.71761", \
+                        "0.022115, 0.024778, 0.031187, 0.050987, 0.11143, 0.27660, 0.71766", \
+                        "0.034856, 0.038646, 0.047361, 0.065847, 0.11644, 0.27658, 0.71762", \
+                        "0.057376, 0.062867, 0.075505, 0.10152, 0.15219, 0.28718, 0.71772", \
+                        "0.098647, 0.10703, 0.12549, 0.16310, 0.23445, 0.36788, 0.73464", \
+                        "0.17776, 0.19091, 0.21882, 0.27377, 0.37610, 0.56283, 0.90713");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012312, 0.013992, 0.018397, 0.029880, 0.060234, 0.14101, 0.35632", \
-                        "0.012093, 0.013764, 0.018174, 0.029700, 0.060122, 0.14097, 0.35631", \
-                        "0.011957, 0.013586, 0.017945, 0.029451, 0.059959, 0.14088, 0.35628", \
-                        "0.011857, 0.013484, 0.017796, 0.029252, 0.059719, 0.14072, 0.35620", \
-                        "0.012221, 0.013770, 0.017966, 0.029264, 0.059582, 0.14052, 0.35608", \
-                        "0.014608, 0.015960, 0.019800, 0.030585, 0.060308, 0.14074, 0.35609", \
-                        "0.021687, 0.022699, 0.025891, 0.035736, 0.064194, 0.14314, 0.35723");
+                    values ("0.013857, 0.015540, 0.019923, 0.031372, 0.061697, 0.14246, 0.35746", \
+                        "0.013624, 0.015295, 0.019696, 0.031216, 0.061618, 0.14242, 0.35744", \
+                        "0.013454, 0.015098, 0.019457, 0.030984, 0.061468, 0.14235, 0.35742", \
+                        "0.013334, 0.014958, 0.019277, 0.030744, 0.061238, 0.14221, 0.35737", \
+                        "0.013642, 0.015196, 0.019398, 0.030718, 0.061068, 0.14202, 0.35729", \
+                        "0.015948, 0.017299, 0.021135, 0.031939, 0.061700, 0.14220, 0.35733", \
+                        "0.022794, 0.023834, 0.027045, 0.036882, 0.065358, 0.14438, 0.35842");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00044904, -0.0011229, -0.0053501, -0.016664, -0.046886, -0.12760, -0.34316", \
-                        "0.00027949, -0.0012717, -0.0054844, -0.016760, -0.046973, -0.12768, -0.34325", \
-                        "0.00014384, -0.0014145, -0.0055980, -0.016853, -0.047026, -0.12775, -0.34324", \
-                        "0.00016292, -0.0014150, -0.0056257, -0.016883, -0.047054, -0.12775, -0.34331", \
-                        "0.00093744, -0.00073738, -0.0051122, -0.016573, -0.046890, -0.12766, -0.34327", \
-                        "0.0037260, 0.0019171, -0.0027927, -0.014837, -0.045822, -0.12709, -0.34299", \
-                        "0.011341, 0.0093434, 0.0042004, -0.0087948, -0.041377, -0.12440, -0.34156");
+                    values ("0.00043126, -0.0011478, -0.0053742, -0.016683, -0.046903, -0.12762, -0.34319", \
+                        "0.00028059, -0.0012868, -0.0054945, -0.016783, -0.046990, -0.12770, -0.34327", \
+                        "0.00013106, -0.0014274, -0.0056146, -0.016873, -0.047056, -0.12775, -0.34331", \
+                        "0.00013263, -0.0014462, -0.0056530, -0.016914, -0.047086, -0.12778, -0.34333", \
+                        "0.00080424, -0.00085903, -0.0052146, -0.016649, -0.046943, -0.12770, -0.34330", \
+                        "0.0033792, 0.0015865, -0.0030814, -0.015063, -0.045971, -0.12718, -0.34303", \
+                        "0.010573, 0.0086034, 0.0035089, -0.0093957, -0.041846, -0.12470, -0.34171");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.055105, 0.066910, 0.097556, 0.17729, 0.38780, 0.94817, 2.4437", \
-                        "0.058728, 0.070389, 0.10098, 0.18111, 0.39211, 0.95285, 2.4486", \
-                        "0.067790, 0.079252, 0.10956, 0.18950, 0.40096, 0.96223, 2.4583", \
-                        "0.085446, 0.098535, 0.12936, 0.20899, 0.42033, 0.98210, 2.4787", \
-                        "0.11428, 0.13111, 0.16988, 0.25562, 0.46650, 1.0281, 2.5252", \
-                        "0.17383, 0.19504, 0.24435, 0.35116, 0.57773, 1.1376, 2.6337", \
-                        "0.29899, 0.32625, 0.38907, 0.52531, 0.80762, 1.3986, 2.8898");
+                    values ("0.063933, 0.076459, 0.10863, 0.19234, 0.41323, 1.0014, 2.5712", \
+                        "0.067338, 0.079715, 0.11203, 0.19617, 0.41761, 1.0061, 2.5760", \
+                        "0.076154, 0.088341, 0.12037, 0.20455, 0.42652, 1.0155, 2.5857", \
+                        "0.094738, 0.10790, 0.13983, 0.22371, 0.44576, 1.0353, 2.6061", \
+                        "0.12545, 0.14221, 0.18152, 0.26996, 0.49152, 1.0812, 2.6526", \
+                        "0.18862, 0.20938, 0.25863, 0.36742, 0.60218, 1.1901, 2.7607", \
+                        "0.31968, 0.34601, 0.40806, 0.54562, 0.83519, 1.4499, 3.0158");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013545, 0.016006, 0.022181, 0.037723, 0.078049, 0.18480, 0.46932", \
-                        "0.017906, 0.020287, 0.026275, 0.041768, 0.082088, 0.18883, 0.47337", \
-                        "0.023780, 0.027379, 0.035311, 0.051435, 0.091639, 0.19834, 0.48281", \
-                        "0.028466, 0.033866, 0.045887, 0.069842, 0.11412, 0.22048, 0.50483", \
-                        "0.026546, 0.034549, 0.052559, 0.088892, 0.15542, 0.27246, 0.55593", \
-                        "0.0038403, 0.015711, 0.042540, 0.097034, 0.19759, 0.37189, 0.67556", \
-                        "-0.074296, -0.056998, -0.017378, 0.063847, 0.21460, 0.47752, 0.92021");
+                    values ("0.016323, 0.019093, 0.026052, 0.043600, 0.089139, 0.20974, 0.53093", \
+                        "0.020661, 0.023261, 0.030083, 0.047605, 0.093154, 0.21377, 0.53494", \
+                        "0.027805, 0.031463, 0.039661, 0.057215, 0.10268, 0.22324, 0.54442", \
+                        "0.034483, 0.039945, 0.052269, 0.077250, 0.12507, 0.24532, 0.56638", \
+                        "0.035696, 0.043762, 0.062102, 0.099793, 0.16973, 0.29689, 0.61722", \
+                        "0.017871, 0.029665, 0.056823, 0.11298, 0.21833, 0.40267, 0.73574", \
+                        "-0.053087, -0.035887, 0.0040815, 0.087280, 0.24443, 0.52178, 0.99170");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047992, 0.063662, 0.10547, 0.21681, 0.51383, 1.3069, 3.4243", \
-                        "0.047988, 0.063679, 0.10547, 0.21692, 0.51387, 1.3069, 3.4244", \
-                        "0.048254, 0.063697, 0.10550, 0.21689, 0.51385, 1.3067, 3.4245", \
-                        "0.056911, 0.070257, 0.10834, 0.21696, 0.51391, 1.3069, 3.4242", \
-                        "0.079333, 0.093579, 0.12959, 0.22676, 0.51394, 1.3069, 3.4245", \
-                        "0.11504, 0.13182, 0.17412, 0.27488, 0.53549, 1.3070, 3.4245", \
-                        "0.18185, 0.19978, 0.24792, 0.36740, 0.64146, 1.3473, 3.4245");
+                    values ("0.058276, 0.074870, 0.11916, 0.23703, 0.55111, 1.3901, 3.6303", \
+                        "0.058271, 0.074859, 0.11916, 0.23675, 0.55113, 1.3901, 3.6305", \
+                        "0.058373, 0.074755, 0.11913, 0.23697, 0.55102, 1.3901, 3.6304", \
+                        "0.065766, 0.080350, 0.12124, 0.23700, 0.55115, 1.3901, 3.6305", \
+                        "0.089528, 0.10410, 0.14123, 0.24567, 0.55110, 1.3901, 3.6304", \
+                        "0.12708, 0.14432, 0.18779, 0.29284, 0.57070, 1.3901, 3.6305", \
+                        "0.19711, 0.21570, 0.26472, 0.38836, 0.67514, 1.4264, 3.6306");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010576, 0.013567, 0.021139, 0.040946, 0.093831, 0.23521, 0.61300", \
-                        "0.012294, 0.014636, 0.021388, 0.040908, 0.093829, 0.23524, 0.61306", \
-                        "0.018987, 0.021491, 0.027178, 0.043198, 0.093822, 0.23525, 0.61299", \
-                        "0.030447, 0.034174, 0.042520, 0.059337, 0.10041, 0.23530, 0.61309", \
-                        "0.050644, 0.056398, 0.068667, 0.093368, 0.13926, 0.24917, 0.61309", \
-                        "0.088558, 0.097162, 0.11557, 0.15184, 0.21889, 0.33739, 0.63778", \
-                        "0.16206, 0.17518, 0.20370, 0.25776, 0.35550, 0.52859, 0.82782");
+                    values ("0.014061, 0.017459, 0.026237, 0.049416, 0.11142, 0.27688, 0.71762", \
+                        "0.015157, 0.018054, 0.026234, 0.049374, 0.11144, 0.27678, 0.71761", \
+                        "0.022115, 0.024778, 0.031187, 0.050987, 0.11143, 0.27660, 0.71766", \
+                        "0.034856, 0.038646, 0.047361, 0.065847, 0.11644, 0.27658, 0.71762", \
+                        "0.057376, 0.062867, 0.075505, 0.10152, 0.15219, 0.28718, 0.71772", \
+                        "0.098647, 0.10703, 0.12549, 0.16310, 0.23445, 0.36788, 0.73464", \
+                        "0.17776, 0.19091, 0.21882, 0.27377, 0.37610, 0.56283, 0.90713");
                 }
             }
         }

@@ -66,7 +66,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v20") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.036677;
+            value : 0.036678;
             when : "A&SLEEP";
         }
         is_level_shifter : true;
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v20") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0046556;
-            rise_capacitance : 0.0046571;
-            fall_capacitance : 0.0046541;
+            capacitance : 0.0046958;
+            rise_capacitance : 0.0046958;
+            fall_capacitance : 0.0046958;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v20") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022624;
-            rise_capacitance : 0.0022585;
-            fall_capacitance : 0.0022662;
+            capacitance : 0.0023723;
+            rise_capacitance : 0.0023683;
+            fall_capacitance : 0.0023762;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.076240;
+            max_capacitance : 0.070141;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.085333, 0.097595, 0.12883, 0.20974, 0.42161, 0.98283, 2.4788", \
-                        "0.091989, 0.10425, 0.13545, 0.21632, 0.42820, 0.98948, 2.4854", \
-                        "0.10809, 0.12031, 0.15138, 0.23208, 0.44402, 1.0055, 2.5015", \
-                        "0.14756, 0.15956, 0.19019, 0.27040, 0.48225, 1.0441, 2.5406", \
-                        "0.23911, 0.25079, 0.28066, 0.35980, 0.57089, 1.1329, 2.6298", \
-                        "0.43395, 0.44650, 0.47596, 0.55343, 0.76261, 1.3234, 2.8205", \
-                        "0.84458, 0.85874, 0.88897, 0.96505, 1.1719, 1.7301, 3.2258");
+                    values ("0.095686, 0.10834, 0.14078, 0.22542, 0.44730, 1.0361, 2.6061", \
+                        "0.10243, 0.11508, 0.14750, 0.23212, 0.45408, 1.0429, 2.6129", \
+                        "0.11844, 0.13109, 0.16340, 0.24799, 0.46999, 1.0589, 2.6291", \
+                        "0.15763, 0.17006, 0.20201, 0.28620, 0.50838, 1.0977, 2.6681", \
+                        "0.24919, 0.26127, 0.29255, 0.37582, 0.59743, 1.1870, 2.7578", \
+                        "0.44284, 0.45519, 0.48585, 0.56764, 0.78758, 1.3763, 2.9473", \
+                        "0.84588, 0.85913, 0.88982, 0.97007, 1.1877, 1.7741, 3.3440");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30776, 0.31345, 0.32579, 0.35020, 0.39889, 0.50911, 0.79382", \
-                        "0.31220, 0.31788, 0.33020, 0.35464, 0.40332, 0.51353, 0.79824", \
-                        "0.32585, 0.33152, 0.34383, 0.36827, 0.41695, 0.52719, 0.81173", \
-                        "0.36255, 0.36821, 0.38051, 0.40493, 0.45359, 0.56384, 0.84850", \
-                        "0.45281, 0.45845, 0.47073, 0.49507, 0.54369, 0.65387, 0.93861", \
-                        "0.66354, 0.66916, 0.68145, 0.70583, 0.75450, 0.86464, 1.1491", \
-                        "1.0763, 1.0820, 1.0943, 1.1188, 1.1675, 1.2779, 1.5624");
+                    values ("0.30661, 0.31233, 0.32507, 0.35102, 0.40422, 0.52725, 0.84671", \
+                        "0.31112, 0.31685, 0.32960, 0.35555, 0.40877, 0.53181, 0.85126", \
+                        "0.32469, 0.33043, 0.34316, 0.36909, 0.42231, 0.54537, 0.86492", \
+                        "0.36108, 0.36678, 0.37949, 0.40542, 0.45863, 0.58169, 0.90122", \
+                        "0.45078, 0.45647, 0.46917, 0.49506, 0.54820, 0.67122, 0.99067", \
+                        "0.65869, 0.66442, 0.67709, 0.70299, 0.75618, 0.87913, 1.1987", \
+                        "1.0583, 1.0641, 1.0768, 1.1027, 1.1561, 1.2793, 1.5989");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051580, 0.066397, 0.10683, 0.21689, 0.51365, 1.3066, 3.4241", \
-                        "0.051630, 0.066417, 0.10683, 0.21689, 0.51366, 1.3066, 3.4242", \
-                        "0.051643, 0.066384, 0.10677, 0.21693, 0.51358, 1.3065, 3.4240", \
-                        "0.051766, 0.066507, 0.10685, 0.21703, 0.51365, 1.3066, 3.4242", \
-                        "0.055029, 0.068320, 0.10726, 0.21712, 0.51368, 1.3066, 3.4242", \
-                        "0.064525, 0.076211, 0.11062, 0.21738, 0.51382, 1.3067, 3.4240", \
-                        "0.073597, 0.084307, 0.11613, 0.21820, 0.51392, 1.3065, 3.4242");
+                    values ("0.061288, 0.077011, 0.12004, 0.23699, 0.55099, 1.3899, 3.6302", \
+                        "0.061339, 0.076987, 0.12002, 0.23683, 0.55087, 1.3899, 3.6302", \
+                        "0.061335, 0.077023, 0.11993, 0.23703, 0.55101, 1.3899, 3.6302", \
+                        "0.061346, 0.077053, 0.12005, 0.23702, 0.55102, 1.3899, 3.6303", \
+                        "0.063243, 0.078069, 0.12033, 0.23683, 0.55093, 1.3898, 3.6303", \
+                        "0.070784, 0.083906, 0.12249, 0.23750, 0.55109, 1.3899, 3.6303", \
+                        "0.079437, 0.091339, 0.12714, 0.23801, 0.55150, 1.3901, 3.6303");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025077, 0.028873, 0.037658, 0.057506, 0.10591, 0.23933, 0.61327", \
-                        "0.025084, 0.028880, 0.037666, 0.057539, 0.10591, 0.23934, 0.61326", \
-                        "0.025074, 0.028886, 0.037701, 0.057545, 0.10594, 0.23934, 0.61320", \
-                        "0.025089, 0.028893, 0.037710, 0.057558, 0.10593, 0.23934, 0.61324", \
-                        "0.025085, 0.028896, 0.037702, 0.057563, 0.10592, 0.23934, 0.61326", \
-                        "0.025094, 0.028885, 0.037711, 0.057573, 0.10591, 0.23934, 0.61318", \
-                        "0.025222, 0.029028, 0.037837, 0.057699, 0.10610, 0.23950, 0.61325");
+                    values ("0.028265, 0.032312, 0.041937, 0.064495, 0.12126, 0.27781, 0.71256", \
+                        "0.028264, 0.032315, 0.041938, 0.064511, 0.12126, 0.27781, 0.71255", \
+                        "0.028266, 0.032309, 0.041948, 0.064521, 0.12126, 0.27774, 0.71276", \
+                        "0.028260, 0.032310, 0.041979, 0.064534, 0.12127, 0.27762, 0.71254", \
+                        "0.028262, 0.032311, 0.041954, 0.064554, 0.12126, 0.27764, 0.71280", \
+                        "0.028259, 0.032303, 0.041963, 0.064538, 0.12118, 0.27764, 0.71276", \
+                        "0.028349, 0.032419, 0.042077, 0.064670, 0.12146, 0.27804, 0.71237");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033988, 0.035652, 0.040074, 0.051701, 0.082265, 0.16319, 0.37856", \
-                        "0.033981, 0.035627, 0.040049, 0.051680, 0.082245, 0.16317, 0.37854", \
-                        "0.034303, 0.035949, 0.040344, 0.051942, 0.082514, 0.16346, 0.37883", \
-                        "0.036196, 0.037810, 0.042144, 0.053675, 0.084231, 0.16525, 0.38070", \
-                        "0.042677, 0.044224, 0.048436, 0.059819, 0.090276, 0.17132, 0.38685", \
-                        "0.057235, 0.058701, 0.062783, 0.073924, 0.10410, 0.18499, 0.40058", \
-                        "0.086437, 0.087868, 0.091856, 0.10280, 0.13261, 0.21314, 0.42859");
+                    values ("0.031242, 0.032891, 0.037283, 0.048849, 0.079321, 0.16017, 0.37520", \
+                        "0.031224, 0.032872, 0.037263, 0.048832, 0.079307, 0.16016, 0.37519", \
+                        "0.031518, 0.033162, 0.037534, 0.049091, 0.079586, 0.16046, 0.37549", \
+                        "0.033208, 0.034826, 0.039148, 0.050651, 0.081165, 0.16209, 0.37718", \
+                        "0.039080, 0.040649, 0.044871, 0.056261, 0.086694, 0.16767, 0.38284", \
+                        "0.052059, 0.053578, 0.057674, 0.068852, 0.099057, 0.17994, 0.39519", \
+                        "0.077614, 0.079077, 0.083087, 0.094051, 0.12390, 0.20446, 0.41967");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049343, 0.047829, 0.043806, 0.032830, 0.0028267, -0.077868, -0.29350", \
-                        "0.048722, 0.047210, 0.043185, 0.032187, 0.0021830, -0.078485, -0.29407", \
-                        "0.048016, 0.046498, 0.042455, 0.031452, 0.0014460, -0.079207, -0.29479", \
-                        "0.047452, 0.045917, 0.041868, 0.030852, 0.00083874, -0.079813, -0.29544", \
-                        "0.047008, 0.045491, 0.041440, 0.030405, 0.00041021, -0.080259, -0.29584", \
-                        "0.048640, 0.047110, 0.043040, 0.032008, 0.0020213, -0.078632, -0.29420", \
-                        "0.054934, 0.053392, 0.049339, 0.038289, 0.0083191, -0.072308, -0.28786");
+                    values ("0.044340, 0.042810, 0.038748, 0.027692, -0.0023626, -0.083050, -0.29863", \
+                        "0.043797, 0.042272, 0.038207, 0.027146, -0.0029103, -0.083588, -0.29917", \
+                        "0.043140, 0.041615, 0.037552, 0.026478, -0.0035796, -0.084252, -0.29983", \
+                        "0.042569, 0.041040, 0.036962, 0.025888, -0.0041667, -0.084835, -0.30041", \
+                        "0.042162, 0.040623, 0.036552, 0.025468, -0.0045983, -0.085275, -0.30085", \
+                        "0.043780, 0.042249, 0.038162, 0.027081, -0.0029729, -0.083635, -0.29921", \
+                        "0.049154, 0.047641, 0.043541, 0.032456, 0.0024266, -0.078217, -0.29377");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.085333, 0.097595, 0.12883, 0.20974, 0.42161, 0.98283, 2.4788", \
-                        "0.091989, 0.10425, 0.13545, 0.21632, 0.42820, 0.98948, 2.4854", \
-                        "0.10809, 0.12031, 0.15138, 0.23208, 0.44402, 1.0055, 2.5015", \
-                        "0.14756, 0.15956, 0.19019, 0.27040, 0.48225, 1.0441, 2.5406", \
-                        "0.23911, 0.25079, 0.28066, 0.35980, 0.57089, 1.1329, 2.6298", \
-                        "0.43395, 0.44650, 0.47596, 0.55343, 0.76261, 1.3234, 2.8205", \
-                        "0.84458, 0.85874, 0.88897, 0.96505, 1.1719, 1.7301, 3.2258");
+                    values ("0.095686, 0.10834, 0.14078, 0.22542, 0.44730, 1.0361, 2.6061", \
+                        "0.10243, 0.11508, 0.14750, 0.23212, 0.45408, 1.0429, 2.6129", \
+                        "0.11844, 0.13109, 0.16340, 0.24799, 0.46999, 1.0589, 2.6291", \
+                        "0.15763, 0.17006, 0.20201, 0.28620, 0.50838, 1.0977, 2.6681", \
+                        "0.24919, 0.26127, 0.29255, 0.37582, 0.59743, 1.1870, 2.7578", \
+                        "0.44284, 0.45519, 0.48585, 0.56764, 0.78758, 1.3763, 2.9473", \
+                        "0.84588, 0.85913, 0.88982, 0.97007, 1.1877, 1.7741, 3.3440");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30776, 0.31345, 0.32579, 0.35020, 0.39889, 0.50911, 0.79382", \
-                        "0.31220, 0.31788, 0.33020, 0.35464, 0.40332, 0.51353, 0.79824", \
-                        "0.32585, 0.33152, 0.34383, 0.36827, 0.41695, 0.52719, 0.81173", \
-                        "0.36255, 0.36821, 0.38051, 0.40493, 0.45359, 0.56384, 0.84850", \
-                        "0.45281, 0.45845, 0.47073, 0.49507, 0.54369, 0.65387, 0.93861", \
-                        "0.66354, 0.66916, 0.68145, 0.70583, 0.75450, 0.86464, 1.1491", \
-                        "1.0763, 1.0820, 1.0943, 1.1188, 1.1675, 1.2779, 1.5624");
+                    values ("0.30661, 0.31233, 0.32507, 0.35102, 0.40422, 0.52725, 0.84671", \
+                        "0.31112, 0.31685, 0.32960, 0.35555, 0.40877, 0.53181, 0.85126", \
+                        "0.32469, 0.33043, 0.34316, 0.36909, 0.42231, 0.54537, 0.86492", \
+                        "0.36108, 0.36678, 0.37949, 0.40542, 0.45863, 0.58169, 0.90122", \
+                        "0.45078, 0.45647, 0.46917, 0.49506, 0.54820, 0.67122, 0.99067", \
+                        "0.65869, 0.66442, 0.67709, 0.70299, 0.75618, 0.87913, 1.1987", \
+                        "1.0583, 1.0641, 1.0768, 1.1027, 1.1561, 1.2793, 1.5989");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051580, 0.066397, 0.10683, 0.21689, 0.51365, 1.3066, 3.4241", \
-                        "0.051630, 0.066417, 0.10683, 0.21689, 0.51366, 1.3066, 3.4242", \
-                        "0.051643, 0.066384, 0.10677, 0.21693, 0.51358, 1.3065, 3.4240", \
-                        "0.051766, 0.066507, 0.10685, 0.21703, 0.51365, 1.3066, 3.4242", \
-                        "0.055029, 0.068320, 0.10726, 0.21712, 0.51368, 1.3066, 3.4242", \
-                        "0.064525, 0.076211, 0.11062, 0.21738, 0.51382, 1.3067, 3.4240", \
-                        "0.073597, 0.084307, 0.11613, 0.21820, 0.51392, 1.3065, 3.4242");
+                    values ("0.061288, 0.077011, 0.12004, 0.23699, 0.55099, 1.3899, 3.6302", \
+                        "0.061339, 0.076987, 0.12002, 0.23683, 0.55087, 1.3899, 3.6302", \
+                        "0.061335, 0.077023, 0.11993, 0.23703, 0.55101, 1.3899, 3.6302", \
+                        "0.061346, 0.077053, 0.12005, 0.23702, 0.55102, 1.3899, 3.6303", \
+                        "0.063243, 0.078069, 0.12033, 0.23683, 0.55093, 1.3898, 3.6303", \
+                        "0.070784, 0.083906, 0.12249, 0.23750, 0.55109, 1.3899, 3.6303", \
+                        "0.079437, 0.091339, 0.12714, 0.23801, 0.55150, 1.3901, 3.6303");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025077, 0.028873, 0.037658, 0.057506, 0.10591, 0.23933, 0.61327", \
-                        "0.025084, 0.028880, 0.037666, 0.057539, 0.10591, 0.23934, 0.61326", \
-                        "0.025074, 0.028886, 0.037701, 0.057545, 0.10594, 0.23934, 0.61320", \
-                        "0.025089, 0.028893, 0.037710, 0.057558, 0.10593, 0.23934, 0.61324", \
-                        "0.025085, 0.028896, 0.037702, 0.057563, 0.10592, 0.23934, 0.61326", \
-                        "0.025094, 0.028885, 0.037711, 0.057573, 0.10591, 0.23934, 0.61318", \
-                        "0.025222, 0.029028, 0.037837, 0.057699, 0.10610, 0.23950, 0.61325");
+                    values ("0.028265, 0.032312, 0.041937, 0.064495, 0.12126, 0.27781, 0.71256", \
+                        "0.028264, 0.032315, 0.041938, 0.064511, 0.12126, 0.27781, 0.71255", \
+                        "0.028266, 0.032309, 0.041948, 0.064521, 0.12126, 0.27774, 0.71276", \
+                        "0.028260, 0.032310, 0.041979, 0.064534, 0.12127, 0.27762, 0.71254", \
+                        "0.028262, 0.032311, 0.041954, 0.064554, 0.12126, 0.27764, 0.71280", \
+                        "0.028259, 0.032303, 0.041963, 0.064538, 0.12118, 0.27764, 0.71276", \
+                        "0.028349, 0.032419, 0.042077, 0.064670, 0.12146, 0.27804, 0.71237");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054748, 0.066527, 0.097103, 0.17687, 0.38733, 0.94768, 2.4432", \
-                        "0.058380, 0.070007, 0.10053, 0.18066, 0.39168, 0.95240, 2.4481", \
-                        "0.067529, 0.078963, 0.10919, 0.18913, 0.40052, 0.96181, 2.4579", \
-                        "0.085303, 0.098341, 0.12913, 0.20868, 0.42003, 0.98174, 2.4784", \
-                        "0.11417, 0.13102, 0.16975, 0.25543, 0.46629, 1.0278, 2.5250", \
-                        "0.17378, 0.19498, 0.24427, 0.35103, 0.57755, 1.1374, 2.6335", \
-                        "0.29894, 0.32619, 0.38900, 0.52522, 0.80749, 1.3985, 2.8896");
+                    values ("0.063546, 0.076027, 0.10817, 0.19184, 0.41274, 1.0009, 2.5707", \
+                        "0.066977, 0.079330, 0.11157, 0.19575, 0.41715, 1.0056, 2.5756", \
+                        "0.075873, 0.087968, 0.11998, 0.20418, 0.42614, 1.0151, 2.5853", \
+                        "0.094540, 0.10770, 0.13961, 0.22344, 0.44547, 1.0351, 2.6059", \
+                        "0.12535, 0.14211, 0.18138, 0.26978, 0.49132, 1.0810, 2.6523", \
+                        "0.18857, 0.20932, 0.25855, 0.36731, 0.60202, 1.1900, 2.7605", \
+                        "0.31962, 0.34596, 0.40800, 0.54555, 0.83508, 1.4498, 3.0156");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013570, 0.016035, 0.022213, 0.037755, 0.078065, 0.18482, 0.46934", \
-                        "0.017926, 0.020317, 0.026307, 0.041799, 0.082106, 0.18885, 0.47334", \
-                        "0.023829, 0.027415, 0.035350, 0.051460, 0.091652, 0.19834, 0.48284", \
-                        "0.028520, 0.033932, 0.045922, 0.069867, 0.11414, 0.22050, 0.50482", \
-                        "0.026579, 0.034583, 0.052584, 0.088908, 0.15544, 0.27246, 0.55595", \
-                        "0.0038343, 0.015711, 0.042549, 0.097044, 0.19760, 0.37189, 0.67555", \
-                        "-0.074343, -0.057050, -0.017405, 0.063838, 0.21461, 0.47753, 0.92022");
+                    values ("0.016349, 0.019121, 0.026083, 0.043624, 0.089149, 0.20974, 0.53093", \
+                        "0.020687, 0.023289, 0.030113, 0.047629, 0.093163, 0.21377, 0.53495", \
+                        "0.027837, 0.031499, 0.039683, 0.057234, 0.10268, 0.22325, 0.54441", \
+                        "0.034510, 0.039974, 0.052311, 0.077268, 0.12508, 0.24533, 0.56638", \
+                        "0.035710, 0.043771, 0.062114, 0.099809, 0.16974, 0.29689, 0.61722", \
+                        "0.017847, 0.029653, 0.056819, 0.11298, 0.21836, 0.40266, 0.73574", \
+                        "-0.053160, -0.035941, 0.0040474, 0.087265, 0.24443, 0.52179, 0.99168");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047755, 0.063429, 0.10514, 0.21665, 0.51360, 1.3066, 3.4241", \
-                        "0.047779, 0.063442, 0.10522, 0.21666, 0.51346, 1.3065, 3.4242", \
-                        "0.048146, 0.063584, 0.10522, 0.21669, 0.51361, 1.3066, 3.4239", \
-                        "0.056916, 0.070066, 0.10817, 0.21661, 0.51358, 1.3064, 3.4241", \
-                        "0.079402, 0.093545, 0.12938, 0.22630, 0.51350, 1.3066, 3.4242", \
-                        "0.11521, 0.13160, 0.17407, 0.27470, 0.53514, 1.3067, 3.4241", \
-                        "0.18191, 0.19983, 0.24789, 0.36730, 0.64131, 1.3470, 3.4242");
+                    values ("0.058034, 0.074681, 0.11895, 0.23671, 0.55098, 1.3899, 3.6302", \
+                        "0.058009, 0.074658, 0.11893, 0.23677, 0.55097, 1.3898, 3.6302", \
+                        "0.058137, 0.074642, 0.11893, 0.23678, 0.55092, 1.3899, 3.6302", \
+                        "0.065781, 0.080197, 0.12096, 0.23677, 0.55094, 1.3898, 3.6303", \
+                        "0.089523, 0.10419, 0.14106, 0.24550, 0.55083, 1.3898, 3.6303", \
+                        "0.12718, 0.14432, 0.18766, 0.29274, 0.57047, 1.3899, 3.6303", \
+                        "0.19723, 0.21578, 0.26469, 0.38827, 0.67499, 1.4262, 3.6304");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010596, 0.013575, 0.021127, 0.040926, 0.093794, 0.23520, 0.61313", \
-                        "0.012279, 0.014622, 0.021364, 0.040881, 0.093801, 0.23527, 0.61297", \
-                        "0.018898, 0.021439, 0.027131, 0.043157, 0.093794, 0.23523, 0.61306", \
-                        "0.030323, 0.034041, 0.042441, 0.059290, 0.10038, 0.23525, 0.61297", \
-                        "0.050477, 0.056257, 0.068554, 0.093308, 0.13924, 0.24910, 0.61311", \
-                        "0.088374, 0.097004, 0.11545, 0.15177, 0.21886, 0.33737, 0.63773", \
-                        "0.16184, 0.17501, 0.20358, 0.25770, 0.35547, 0.52858, 0.82787");
+                    values ("0.014075, 0.017451, 0.026206, 0.049392, 0.11137, 0.27685, 0.71760", \
+                        "0.015143, 0.018031, 0.026197, 0.049354, 0.11140, 0.27679, 0.71779", \
+                        "0.022068, 0.024714, 0.031130, 0.050954, 0.11135, 0.27656, 0.71765", \
+                        "0.034779, 0.038544, 0.047274, 0.065817, 0.11640, 0.27663, 0.71764", \
+                        "0.057225, 0.062746, 0.075407, 0.10147, 0.15218, 0.28682, 0.71768", \
+                        "0.098491, 0.10688, 0.12539, 0.16304, 0.23442, 0.36787, 0.73457", \
+                        "0.17761, 0.19079, 0.21873, 0.27372, 0.37608, 0.56282, 0.90695");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012285, 0.013966, 0.018369, 0.029854, 0.060206, 0.14098, 0.35630", \
-                        "0.012065, 0.013737, 0.018146, 0.029660, 0.060107, 0.14094, 0.35628", \
-                        "0.011929, 0.013558, 0.017917, 0.029434, 0.059950, 0.14086, 0.35625", \
-                        "0.011838, 0.013455, 0.017766, 0.029224, 0.059695, 0.14069, 0.35618", \
-                        "0.012190, 0.013743, 0.017933, 0.029232, 0.059552, 0.14049, 0.35606", \
-                        "0.014581, 0.015933, 0.019772, 0.030557, 0.060280, 0.14071, 0.35606", \
-                        "0.021661, 0.022674, 0.025863, 0.035708, 0.064166, 0.14311, 0.35720");
+                    values ("0.013830, 0.015513, 0.019895, 0.031345, 0.061669, 0.14243, 0.35743", \
+                        "0.013596, 0.015268, 0.019669, 0.031189, 0.061590, 0.14239, 0.35742", \
+                        "0.013426, 0.015070, 0.019430, 0.030958, 0.061441, 0.14232, 0.35739", \
+                        "0.013305, 0.014929, 0.019249, 0.030716, 0.061211, 0.14218, 0.35734", \
+                        "0.013615, 0.015168, 0.019370, 0.030690, 0.061041, 0.14200, 0.35726", \
+                        "0.015922, 0.017274, 0.021108, 0.031912, 0.061674, 0.14217, 0.35730", \
+                        "0.022767, 0.023807, 0.027018, 0.036856, 0.065332, 0.14435, 0.35839");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00047970, -0.0010925, -0.0053201, -0.016634, -0.046856, -0.12757, -0.34314", \
-                        "0.00032237, -0.0012362, -0.0054527, -0.016730, -0.046960, -0.12765, -0.34322", \
-                        "0.00017509, -0.0013833, -0.0055678, -0.016827, -0.047006, -0.12768, -0.34331", \
-                        "0.00019089, -0.0013861, -0.0055983, -0.016859, -0.047030, -0.12772, -0.34328", \
-                        "0.00096188, -0.00071310, -0.0050842, -0.016544, -0.046868, -0.12764, -0.34324", \
-                        "0.0037458, 0.0019383, -0.0027698, -0.014811, -0.045794, -0.12706, -0.34296", \
-                        "0.011360, 0.0093633, 0.0042217, -0.0087711, -0.041351, -0.12438, -0.34153");
+                    values ("0.00046000, -0.0011192, -0.0053458, -0.016654, -0.046875, -0.12759, -0.34316", \
+                        "0.00031019, -0.0012574, -0.0054655, -0.016754, -0.046961, -0.12767, -0.34324", \
+                        "0.00016031, -0.0013986, -0.0055861, -0.016845, -0.047028, -0.12773, -0.34329", \
+                        "0.00015926, -0.0014192, -0.0056259, -0.016887, -0.047059, -0.12775, -0.34331", \
+                        "0.00082765, -0.00083458, -0.0051890, -0.016622, -0.046916, -0.12768, -0.34327", \
+                        "0.0034009, 0.0016087, -0.0030575, -0.015037, -0.045945, -0.12715, -0.34301", \
+                        "0.010594, 0.0086247, 0.0035314, -0.0093717, -0.041820, -0.12467, -0.34169");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054748, 0.066527, 0.097103, 0.17687, 0.38733, 0.94768, 2.4432", \
-                        "0.058380, 0.070007, 0.10053, 0.18066, 0.39168, 0.95240, 2.4481", \
-                        "0.067529, 0.078963, 0.10919, 0.18913, 0.40052, 0.96181, 2.4579", \
-                        "0.085303, 0.098341, 0.12913, 0.20868, 0.42003, 0.98174, 2.4784", \
-                        "0.11417, 0.13102, 0.16975, 0.25543, 0.46629, 1.0278, 2.5250", \
-                        "0.17378, 0.19498, 0.24427, 0.35103, 0.57755, 1.1374, 2.6335", \
-                        "0.29894, 0.32619, 0.38900, 0.52522, 0.80749, 1.3985, 2.8896");
+                    values ("0.063546, 0.076027, 0.10817, 0.19184, 0.41274, 1.0009, 2.5707", \
+                        "0.066977, 0.079330, 0.11157, 0.19575, 0.41715, 1.0056, 2.5756", \
+                        "0.075873, 0.087968, 0.11998, 0.20418, 0.42614, 1.0151, 2.5853", \
+                        "0.094540, 0.10770, 0.13961, 0.22344, 0.44547, 1.0351, 2.6059", \
+                        "0.12535, 0.14211, 0.18138, 0.26978, 0.49132, 1.0810, 2.6523", \
+                        "0.18857, 0.20932, 0.25855, 0.36731, 0.60202, 1.1900, 2.7605", \
+                        "0.31962, 0.34596, 0.40800, 0.54555, 0.83508, 1.4498, 3.0156");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013570, 0.016035, 0.022213, 0.037755, 0.078065, 0.18482, 0.46934", \
-                        "0.017926, 0.020317, 0.026307, 0.041799, 0.082106, 0.18885, 0.47334", \
-                        "0.023829, 0.027415, 0.035350, 0.051460, 0.091652, 0.19834, 0.48284", \
-                        "0.028520, 0.033932, 0.045922, 0.069867, 0.11414, 0.22050, 0.50482", \
-                        "0.026579, 0.034583, 0.052584, 0.088908, 0.15544, 0.27246, 0.55595", \
-                        "0.0038343, 0.015711, 0.042549, 0.097044, 0.19760, 0.37189, 0.67555", \
-                        "-0.074343, -0.057050, -0.017405, 0.063838, 0.21461, 0.47753, 0.92022");
+                    values ("0.016349, 0.019121, 0.026083, 0.043624, 0.089149, 0.20974, 0.53093", \
+                        "0.020687, 0.023289, 0.030113, 0.047629, 0.093163, 0.21377, 0.53495", \
+                        "0.027837, 0.031499, 0.039683, 0.057234, 0.10268, 0.22325, 0.54441", \
+                        "0.034510, 0.039974, 0.052311, 0.077268, 0.12508, 0.24533, 0.56638", \
+                        "0.035710, 0.043771, 0.062114, 0.099809, 0.16974, 0.29689, 0.61722", \
+                        "0.017847, 0.029653, 0.056819, 0.11298, 0.21836, 0.40266, 0.73574", \
+                        "-0.053160, -0.035941, 0.0040474, 0.087265, 0.24443, 0.52179, 0.99168");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047755, 0.063429, 0.10514, 0.21665, 0.51360, 1.3066, 3.4241", \
-                        "0.047779, 0.063442, 0.10522, 0.21666, 0.51346, 1.3065, 3.4242", \
-                        "0.048146, 0.063584, 0.10522, 0.21669, 0.51361, 1.3066, 3.4239", \
-                        "0.056916, 0.070066, 0.10817, 0.21661, 0.51358, 1.3064, 3.4241", \
-                        "0.079402, 0.093545, 0.12938, 0.22630, 0.51350, 1.3066, 3.4242", \
-                        "0.11521, 0.13160, 0.17407, 0.27470, 0.53514, 1.3067, 3.4241", \
-                        "0.18191, 0.19983, 0.24789, 0.36730, 0.64131, 1.3470, 3.4242");
+                    values ("0.058034, 0.074681, 0.11895, 0.23671, 0.55098, 1.3899, 3.6302", \
+                        "0.058009, 0.074658, 0.11893, 0.23677, 0.55097, 1.3898, 3.6302", \
+                        "0.058137, 0.074642, 0.11893, 0.23678, 0.55092, 1.3899, 3.6302", \
+                        "0.065781, 0.080197, 0.12096, 0.23677, 0.55094, 1.3898, 3.6303", \
+                        "0.089523, 0.10419, 0.14106, 0.24550, 0.55083, 1.3898, 3.6303", \
+                        "0.12718, 0.14432, 0.18766, 0.29274, 0.57047, 1.3899, 3.6303", \
+                        "0.19723, 0.21578, 0.26469, 0.38827, 0.67499, 1.4262, 3.6304");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010596, 0.013575, 0.021127, 0.040926, 0.093794, 0.23520, 0.61313", \
-                        "0.012279, 0.014622, 0.021364, 0.040881, 0.093801, 0.23527, 0.61297", \
-                        "0.018898, 0.021439, 0.027131, 0.043157, 0.093794, 0.23523, 0.61306", \
-                        "0.030323, 0.034041, 0.042441, 0.059290, 0.10038, 0.23525, 0.61297", \
-                        "0.050477, 0.056257, 0.068554, 0.093308, 0.13924, 0.24910, 0.61311", \
-                        "0.088374, 0.097004, 0.11545, 0.15177, 0.21886, 0.33737, 0.63773", \
-                        "0.16184, 0.17501, 0.20358, 0.25770, 0.35547, 0.52858, 0.82787");
+                    values ("0.014075, 0.017451, 0.026206, 0.049392, 0.11137, 0.27685, 0.71760", \
+                        "0.015143, 0.018031, 0.026197, 0.049354, 0.11140, 0.27679, 0.71779", \
+                        "0.022068, 0.024714, 0.031130, 0.050954, 0.11135, 0.27656, 0.71765", \
+                        "0.034779, 0.038544, 0.047274, 0.065817, 0.11640, 0.27663, 0.71764", \
+                        "0.057225, 0.062746, 0.075407, 0.10147, 0.15218, 0.28682, 0.71768", \
+                        "0.098491, 0.10688, 0.12539, 0.16304, 0.23442, 0.36787, 0.73457", \
+                        "0.17761, 0.19079, 0.21873, 0.27372, 0.37608, 0.56282, 0.90695");
                 }
             }
         }

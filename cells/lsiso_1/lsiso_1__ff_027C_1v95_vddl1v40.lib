@@ -54,11 +54,11 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
         area : 47.546;
         cell_leakage_power : 0.038714;
         leakage_power () {
-            value : 0.040278;
+            value : 0.040277;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.039708;
+            value : 0.039707;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -66,7 +66,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.037366;
+            value : 0.037367;
             when : "A&SLEEP";
         }
         is_level_shifter : true;
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0047363;
-            rise_capacitance : 0.0047366;
-            fall_capacitance : 0.0047361;
+            capacitance : 0.0047781;
+            rise_capacitance : 0.0047787;
+            fall_capacitance : 0.0047774;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022601;
-            rise_capacitance : 0.0022540;
-            fall_capacitance : 0.0022663;
+            capacitance : 0.0023723;
+            rise_capacitance : 0.0023683;
+            fall_capacitance : 0.0023763;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.076255;
+            max_capacitance : 0.070146;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068884, 0.081228, 0.11274, 0.19369, 0.40508, 0.96594, 2.4616", \
-                        "0.074794, 0.087107, 0.11848, 0.19942, 0.41089, 0.97181, 2.4676", \
-                        "0.088874, 0.10094, 0.13201, 0.21280, 0.42459, 0.98582, 2.4818", \
-                        "0.12002, 0.13181, 0.16240, 0.24273, 0.45462, 1.0164, 2.5128", \
-                        "0.18211, 0.19380, 0.22380, 0.30315, 0.51451, 1.0765, 2.5733", \
-                        "0.30726, 0.31957, 0.34903, 0.42684, 0.63654, 1.1977, 2.6948", \
-                        "0.56405, 0.57790, 0.60784, 0.68409, 0.89137, 1.4502, 2.9462");
+                    values ("0.078211, 0.090967, 0.12365, 0.20818, 0.42964, 1.0181, 2.5880", \
+                        "0.084118, 0.096843, 0.12944, 0.21398, 0.43557, 1.0240, 2.5940", \
+                        "0.098130, 0.11067, 0.14306, 0.22767, 0.44951, 1.0383, 2.6082", \
+                        "0.12957, 0.14187, 0.17383, 0.25814, 0.48030, 1.0695, 2.6399", \
+                        "0.19243, 0.20455, 0.23594, 0.31939, 0.54122, 1.1308, 2.7015", \
+                        "0.31770, 0.32993, 0.36064, 0.44273, 0.66318, 1.2522, 2.8232", \
+                        "0.56859, 0.58166, 0.61228, 0.69277, 0.91096, 1.4980, 3.0683");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22270, 0.22836, 0.24067, 0.26501, 0.31362, 0.42381, 0.70836", \
-                        "0.22608, 0.23175, 0.24406, 0.26841, 0.31702, 0.42724, 0.71180", \
-                        "0.23846, 0.24412, 0.25637, 0.28074, 0.32933, 0.43953, 0.72412", \
-                        "0.27207, 0.27769, 0.28996, 0.31427, 0.36285, 0.47310, 0.75785", \
-                        "0.35224, 0.35788, 0.37011, 0.39441, 0.44303, 0.55325, 0.83776", \
-                        "0.50167, 0.50731, 0.51959, 0.54400, 0.59268, 0.70288, 0.98752", \
-                        "0.75544, 0.76107, 0.77339, 0.79775, 0.84650, 0.95682, 1.2418");
+                    values ("0.22854, 0.23427, 0.24699, 0.27288, 0.32604, 0.44907, 0.76853", \
+                        "0.23191, 0.23762, 0.25034, 0.27624, 0.32941, 0.45246, 0.77201", \
+                        "0.24391, 0.24964, 0.26233, 0.28821, 0.34138, 0.46443, 0.78392", \
+                        "0.27708, 0.28277, 0.29545, 0.32133, 0.37450, 0.49753, 0.81715", \
+                        "0.35591, 0.36164, 0.37427, 0.40012, 0.45327, 0.57630, 0.89606", \
+                        "0.49958, 0.50531, 0.51803, 0.54399, 0.59725, 0.72025, 1.0399", \
+                        "0.74278, 0.74845, 0.76117, 0.78713, 0.84041, 0.96369, 1.2836");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049331, 0.064687, 0.10602, 0.21661, 0.51351, 1.3064, 3.4241", \
-                        "0.049333, 0.064804, 0.10605, 0.21679, 0.51352, 1.3065, 3.4239", \
-                        "0.049300, 0.064818, 0.10608, 0.21660, 0.51350, 1.3065, 3.4239", \
-                        "0.049752, 0.064911, 0.10604, 0.21668, 0.51343, 1.3065, 3.4241", \
-                        "0.053774, 0.067424, 0.10696, 0.21691, 0.51340, 1.3064, 3.4240", \
-                        "0.062693, 0.074746, 0.10987, 0.21714, 0.51380, 1.3065, 3.4239", \
-                        "0.072079, 0.082974, 0.11501, 0.21797, 0.51386, 1.3067, 3.4240");
+                    values ("0.059425, 0.075595, 0.11941, 0.23686, 0.55093, 1.3897, 3.6300", \
+                        "0.059397, 0.075635, 0.11937, 0.23663, 0.55090, 1.3897, 3.6301", \
+                        "0.059384, 0.075666, 0.11938, 0.23685, 0.55087, 1.3898, 3.6301", \
+                        "0.059614, 0.075758, 0.11942, 0.23688, 0.55086, 1.3898, 3.6300", \
+                        "0.062324, 0.077607, 0.11993, 0.23694, 0.55085, 1.3898, 3.6302", \
+                        "0.069125, 0.082535, 0.12204, 0.23732, 0.55117, 1.3897, 3.6302", \
+                        "0.077824, 0.090089, 0.12623, 0.23782, 0.55159, 1.3902, 3.6303");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024978, 0.028764, 0.037559, 0.057438, 0.10589, 0.23932, 0.61315", \
-                        "0.024960, 0.028765, 0.037577, 0.057496, 0.10587, 0.23933, 0.61320", \
-                        "0.024975, 0.028773, 0.037611, 0.057491, 0.10590, 0.23932, 0.61320", \
-                        "0.024969, 0.028780, 0.037596, 0.057519, 0.10590, 0.23929, 0.61327", \
-                        "0.024984, 0.028785, 0.037601, 0.057510, 0.10591, 0.23929, 0.61315", \
-                        "0.025143, 0.028942, 0.037811, 0.057703, 0.10601, 0.23933, 0.61328", \
-                        "0.025121, 0.028952, 0.037761, 0.057655, 0.10609, 0.23966, 0.61377");
+                    values ("0.028185, 0.032248, 0.041890, 0.064477, 0.12127, 0.27762, 0.71258", \
+                        "0.028204, 0.032254, 0.041895, 0.064501, 0.12120, 0.27761, 0.71241", \
+                        "0.028220, 0.032244, 0.041905, 0.064497, 0.12125, 0.27764, 0.71221", \
+                        "0.028204, 0.032253, 0.041905, 0.064512, 0.12120, 0.27764, 0.71225", \
+                        "0.028178, 0.032230, 0.041896, 0.064499, 0.12126, 0.27789, 0.71193", \
+                        "0.028370, 0.032414, 0.042114, 0.064758, 0.12132, 0.27782, 0.71258", \
+                        "0.028334, 0.032391, 0.042089, 0.064703, 0.12150, 0.27827, 0.71326");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031841, 0.033560, 0.038065, 0.049708, 0.080188, 0.16106, 0.37639", \
-                        "0.031885, 0.033601, 0.038078, 0.049726, 0.080221, 0.16110, 0.37644", \
-                        "0.032386, 0.034065, 0.038500, 0.050114, 0.080664, 0.16158, 0.37695", \
-                        "0.034576, 0.036205, 0.040566, 0.052120, 0.082686, 0.16368, 0.37911", \
-                        "0.040203, 0.041767, 0.046011, 0.057434, 0.087915, 0.16896, 0.38450", \
-                        "0.052740, 0.054231, 0.058341, 0.069523, 0.099770, 0.18071, 0.39633", \
-                        "0.078769, 0.080201, 0.084190, 0.095157, 0.12502, 0.20564, 0.42118");
+                    values ("0.029119, 0.030815, 0.035259, 0.046810, 0.077219, 0.15802, 0.37303", \
+                        "0.029144, 0.030836, 0.035267, 0.046832, 0.077251, 0.15806, 0.37307", \
+                        "0.029615, 0.031281, 0.035686, 0.047246, 0.077712, 0.15855, 0.37359", \
+                        "0.031667, 0.033298, 0.037637, 0.049157, 0.079671, 0.16059, 0.37567", \
+                        "0.036867, 0.038442, 0.042689, 0.054096, 0.084556, 0.16553, 0.38070", \
+                        "0.048232, 0.049742, 0.053869, 0.065076, 0.095350, 0.17626, 0.39154", \
+                        "0.071016, 0.072489, 0.076520, 0.087516, 0.11743, 0.19809, 0.41341");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047461, 0.045948, 0.041924, 0.030917, 0.00088344, -0.079789, -0.29538", \
-                        "0.046601, 0.045089, 0.041060, 0.030042, 0.0000087500, -0.080645, -0.29623", \
-                        "0.045820, 0.044310, 0.040261, 0.029238, -0.00079740, -0.081451, -0.29702", \
-                        "0.045248, 0.043725, 0.039675, 0.028635, -0.0013995, -0.082077, -0.29755", \
-                        "0.045735, 0.044221, 0.040161, 0.029113, -0.00092021, -0.081566, -0.29712", \
-                        "0.048493, 0.046952, 0.042888, 0.031845, 0.0018189, -0.078823, -0.29438", \
-                        "0.054056, 0.052529, 0.048463, 0.037415, 0.0074155, -0.073224, -0.28876");
+                    values ("0.043209, 0.041690, 0.037631, 0.026557, -0.0035287, -0.084202, -0.29978", \
+                        "0.042438, 0.040919, 0.036855, 0.025778, -0.0042918, -0.084970, -0.30055", \
+                        "0.041678, 0.040154, 0.036082, 0.024994, -0.0050781, -0.085749, -0.30132", \
+                        "0.041092, 0.039572, 0.035493, 0.024396, -0.0056763, -0.086345, -0.30191", \
+                        "0.041590, 0.040058, 0.035973, 0.024873, -0.0052044, -0.085860, -0.30143", \
+                        "0.043856, 0.042319, 0.038238, 0.027132, -0.0029328, -0.083592, -0.29916", \
+                        "0.048619, 0.047072, 0.042980, 0.031890, 0.0018289, -0.078819, -0.29438");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068884, 0.081228, 0.11274, 0.19369, 0.40508, 0.96594, 2.4616", \
-                        "0.074794, 0.087107, 0.11848, 0.19942, 0.41089, 0.97181, 2.4676", \
-                        "0.088874, 0.10094, 0.13201, 0.21280, 0.42459, 0.98582, 2.4818", \
-                        "0.12002, 0.13181, 0.16240, 0.24273, 0.45462, 1.0164, 2.5128", \
-                        "0.18211, 0.19380, 0.22380, 0.30315, 0.51451, 1.0765, 2.5733", \
-                        "0.30726, 0.31957, 0.34903, 0.42684, 0.63654, 1.1977, 2.6948", \
-                        "0.56405, 0.57790, 0.60784, 0.68409, 0.89137, 1.4502, 2.9462");
+                    values ("0.078211, 0.090967, 0.12365, 0.20818, 0.42964, 1.0181, 2.5880", \
+                        "0.084118, 0.096843, 0.12944, 0.21398, 0.43557, 1.0240, 2.5940", \
+                        "0.098130, 0.11067, 0.14306, 0.22767, 0.44951, 1.0383, 2.6082", \
+                        "0.12957, 0.14187, 0.17383, 0.25814, 0.48030, 1.0695, 2.6399", \
+                        "0.19243, 0.20455, 0.23594, 0.31939, 0.54122, 1.1308, 2.7015", \
+                        "0.31770, 0.32993, 0.36064, 0.44273, 0.66318, 1.2522, 2.8232", \
+                        "0.56859, 0.58166, 0.61228, 0.69277, 0.91096, 1.4980, 3.0683");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22270, 0.22836, 0.24067, 0.26501, 0.31362, 0.42381, 0.70836", \
-                        "0.22608, 0.23175, 0.24406, 0.26841, 0.31702, 0.42724, 0.71180", \
-                        "0.23846, 0.24412, 0.25637, 0.28074, 0.32933, 0.43953, 0.72412", \
-                        "0.27207, 0.27769, 0.28996, 0.31427, 0.36285, 0.47310, 0.75785", \
-                        "0.35224, 0.35788, 0.37011, 0.39441, 0.44303, 0.55325, 0.83776", \
-                        "0.50167, 0.50731, 0.51959, 0.54400, 0.59268, 0.70288, 0.98752", \
-                        "0.75544, 0.76107, 0.77339, 0.79775, 0.84650, 0.95682, 1.2418");
+                    values ("0.22854, 0.23427, 0.24699, 0.27288, 0.32604, 0.44907, 0.76853", \
+                        "0.23191, 0.23762, 0.25034, 0.27624, 0.32941, 0.45246, 0.77201", \
+                        "0.24391, 0.24964, 0.26233, 0.28821, 0.34138, 0.46443, 0.78392", \
+                        "0.27708, 0.28277, 0.29545, 0.32133, 0.37450, 0.49753, 0.81715", \
+                        "0.35591, 0.36164, 0.37427, 0.40012, 0.45327, 0.57630, 0.89606", \
+                        "0.49958, 0.50531, 0.51803, 0.54399, 0.59725, 0.72025, 1.0399", \
+                        "0.74278, 0.74845, 0.76117, 0.78713, 0.84041, 0.96369, 1.2836");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049331, 0.064687, 0.10602, 0.21661, 0.51351, 1.3064, 3.4241", \
-                        "0.049333, 0.064804, 0.10605, 0.21679, 0.51352, 1.3065, 3.4239", \
-                        "0.049300, 0.064818, 0.10608, 0.21660, 0.51350, 1.3065, 3.4239", \
-                        "0.049752, 0.064911, 0.10604, 0.21668, 0.51343, 1.3065, 3.4241", \
-                        "0.053774, 0.067424, 0.10696, 0.21691, 0.51340, 1.3064, 3.4240", \
-                        "0.062693, 0.074746, 0.10987, 0.21714, 0.51380, 1.3065, 3.4239", \
-                        "0.072079, 0.082974, 0.11501, 0.21797, 0.51386, 1.3067, 3.4240");
+                    values ("0.059425, 0.075595, 0.11941, 0.23686, 0.55093, 1.3897, 3.6300", \
+                        "0.059397, 0.075635, 0.11937, 0.23663, 0.55090, 1.3897, 3.6301", \
+                        "0.059384, 0.075666, 0.11938, 0.23685, 0.55087, 1.3898, 3.6301", \
+                        "0.059614, 0.075758, 0.11942, 0.23688, 0.55086, 1.3898, 3.6300", \
+                        "0.062324, 0.077607, 0.11993, 0.23694, 0.55085, 1.3898, 3.6302", \
+                        "0.069125, 0.082535, 0.12204, 0.23732, 0.55117, 1.3897, 3.6302", \
+                        "0.077824, 0.090089, 0.12623, 0.23782, 0.55159, 1.3902, 3.6303");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024978, 0.028764, 0.037559, 0.057438, 0.10589, 0.23932, 0.61315", \
-                        "0.024960, 0.028765, 0.037577, 0.057496, 0.10587, 0.23933, 0.61320", \
-                        "0.024975, 0.028773, 0.037611, 0.057491, 0.10590, 0.23932, 0.61320", \
-                        "0.024969, 0.028780, 0.037596, 0.057519, 0.10590, 0.23929, 0.61327", \
-                        "0.024984, 0.028785, 0.037601, 0.057510, 0.10591, 0.23929, 0.61315", \
-                        "0.025143, 0.028942, 0.037811, 0.057703, 0.10601, 0.23933, 0.61328", \
-                        "0.025121, 0.028952, 0.037761, 0.057655, 0.10609, 0.23966, 0.61377");
+                    values ("0.028185, 0.032248, 0.041890, 0.064477, 0.12127, 0.27762, 0.71258", \
+                        "0.028204, 0.032254, 0.041895, 0.064501, 0.12120, 0.27761, 0.71241", \
+                        "0.028220, 0.032244, 0.041905, 0.064497, 0.12125, 0.27764, 0.71221", \
+                        "0.028204, 0.032253, 0.041905, 0.064512, 0.12120, 0.27764, 0.71225", \
+                        "0.028178, 0.032230, 0.041896, 0.064499, 0.12126, 0.27789, 0.71193", \
+                        "0.028370, 0.032414, 0.042114, 0.064758, 0.12132, 0.27782, 0.71258", \
+                        "0.028334, 0.032391, 0.042089, 0.064703, 0.12150, 0.27827, 0.71326");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054603, 0.066365, 0.096956, 0.17669, 0.38717, 0.94752, 2.4430", \
-                        "0.058231, 0.069866, 0.10037, 0.18049, 0.39150, 0.95223, 2.4480", \
-                        "0.067398, 0.078864, 0.10906, 0.18900, 0.40041, 0.96166, 2.4577", \
-                        "0.085241, 0.098274, 0.12904, 0.20862, 0.41992, 0.98163, 2.4783", \
-                        "0.11414, 0.13098, 0.16968, 0.25536, 0.46614, 1.0277, 2.5249", \
-                        "0.17376, 0.19496, 0.24425, 0.35099, 0.57749, 1.1373, 2.6334", \
-                        "0.29891, 0.32616, 0.38897, 0.52519, 0.80745, 1.3984, 2.8895");
+                    values ("0.063395, 0.075860, 0.10801, 0.19167, 0.41259, 1.0008, 2.5706", \
+                        "0.066854, 0.079179, 0.11141, 0.19560, 0.41701, 1.0054, 2.5754", \
+                        "0.075773, 0.087887, 0.11985, 0.20405, 0.42600, 1.0150, 2.5852", \
+                        "0.094466, 0.10763, 0.13955, 0.22334, 0.44537, 1.0350, 2.6057", \
+                        "0.12532, 0.14207, 0.18132, 0.26970, 0.49125, 1.0809, 2.6523", \
+                        "0.18855, 0.20930, 0.25852, 0.36727, 0.60192, 1.1899, 2.7604", \
+                        "0.31960, 0.34593, 0.40798, 0.54552, 0.83504, 1.4497, 3.0155");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013588, 0.016052, 0.022231, 0.037768, 0.078068, 0.18482, 0.46933", \
-                        "0.017945, 0.020333, 0.026324, 0.041812, 0.082114, 0.18885, 0.47336", \
-                        "0.023842, 0.027435, 0.035367, 0.051472, 0.091659, 0.19833, 0.48285", \
-                        "0.028545, 0.033949, 0.045924, 0.069880, 0.11414, 0.22051, 0.50482", \
-                        "0.026590, 0.034596, 0.052594, 0.088913, 0.15544, 0.27246, 0.55595", \
-                        "0.0038296, 0.015710, 0.042551, 0.097047, 0.19761, 0.37189, 0.67555", \
-                        "-0.074363, -0.057071, -0.017416, 0.063834, 0.21461, 0.47754, 0.92022");
+                    values ("0.016364, 0.019137, 0.026099, 0.043634, 0.089153, 0.20975, 0.53093", \
+                        "0.020702, 0.023303, 0.030127, 0.047639, 0.093165, 0.21377, 0.53496", \
+                        "0.027852, 0.031514, 0.039694, 0.057242, 0.10269, 0.22325, 0.54441", \
+                        "0.034522, 0.039986, 0.052320, 0.077282, 0.12508, 0.24532, 0.56638", \
+                        "0.035715, 0.043774, 0.062119, 0.099815, 0.16974, 0.29689, 0.61722", \
+                        "0.017836, 0.029646, 0.056816, 0.11298, 0.21836, 0.40266, 0.73574", \
+                        "-0.053189, -0.035963, 0.0040287, 0.087260, 0.24443, 0.52179, 0.99168");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047681, 0.063328, 0.10516, 0.21656, 0.51337, 1.3065, 3.4241", \
-                        "0.047697, 0.063369, 0.10506, 0.21652, 0.51349, 1.3064, 3.4240", \
-                        "0.048091, 0.063522, 0.10511, 0.21659, 0.51342, 1.3065, 3.4240", \
-                        "0.056878, 0.069950, 0.10809, 0.21659, 0.51349, 1.3063, 3.4240", \
-                        "0.079489, 0.093517, 0.12929, 0.22637, 0.51363, 1.3065, 3.4239", \
-                        "0.11523, 0.13160, 0.17414, 0.27468, 0.53502, 1.3066, 3.4242", \
-                        "0.18193, 0.19984, 0.24788, 0.36726, 0.64126, 1.3467, 3.4241");
+                    values ("0.057962, 0.074598, 0.11889, 0.23667, 0.55086, 1.3898, 3.6300", \
+                        "0.057846, 0.074597, 0.11885, 0.23679, 0.55080, 1.3897, 3.6302", \
+                        "0.058080, 0.074600, 0.11888, 0.23677, 0.55089, 1.3898, 3.6300", \
+                        "0.065753, 0.080192, 0.12100, 0.23671, 0.55085, 1.3897, 3.6301", \
+                        "0.089522, 0.10418, 0.14117, 0.24536, 0.55075, 1.3898, 3.6302", \
+                        "0.12721, 0.14431, 0.18767, 0.29270, 0.57020, 1.3899, 3.6302", \
+                        "0.19726, 0.21571, 0.26468, 0.38825, 0.67493, 1.4261, 3.6303");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010610, 0.013572, 0.021127, 0.040911, 0.093793, 0.23523, 0.61316", \
-                        "0.012273, 0.014610, 0.021343, 0.040870, 0.093786, 0.23524, 0.61300", \
-                        "0.018863, 0.021408, 0.027102, 0.043118, 0.093785, 0.23519, 0.61306", \
-                        "0.030280, 0.034001, 0.042371, 0.059261, 0.10036, 0.23524, 0.61297", \
-                        "0.050414, 0.056195, 0.068506, 0.093281, 0.13924, 0.24904, 0.61312", \
-                        "0.088298, 0.096939, 0.11540, 0.15175, 0.21885, 0.33735, 0.63772", \
-                        "0.16176, 0.17494, 0.20353, 0.25767, 0.35545, 0.52857, 0.82788");
+                    values ("0.014071, 0.017442, 0.026186, 0.049374, 0.11135, 0.27680, 0.71761", \
+                        "0.015121, 0.018017, 0.026176, 0.049340, 0.11133, 0.27685, 0.71774", \
+                        "0.022031, 0.024700, 0.031075, 0.050935, 0.11132, 0.27661, 0.71762", \
+                        "0.034740, 0.038508, 0.047244, 0.065792, 0.11638, 0.27662, 0.71762", \
+                        "0.057165, 0.062694, 0.075367, 0.10145, 0.15218, 0.28678, 0.71767", \
+                        "0.098428, 0.10683, 0.12535, 0.16302, 0.23440, 0.36787, 0.73457", \
+                        "0.17755, 0.19074, 0.21869, 0.27370, 0.37606, 0.56281, 0.90700");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012257, 0.013939, 0.018342, 0.029826, 0.060177, 0.14096, 0.35627", \
-                        "0.012037, 0.013709, 0.018094, 0.029644, 0.060060, 0.14091, 0.35625", \
-                        "0.011900, 0.013530, 0.017888, 0.029406, 0.059920, 0.14083, 0.35622", \
-                        "0.011809, 0.013429, 0.017737, 0.029188, 0.059661, 0.14066, 0.35615", \
-                        "0.012162, 0.013709, 0.017904, 0.029202, 0.059523, 0.14047, 0.35603", \
-                        "0.014553, 0.015905, 0.019743, 0.030532, 0.060251, 0.14068, 0.35604", \
-                        "0.021632, 0.022646, 0.025835, 0.035680, 0.064138, 0.14308, 0.35718");
+                    values ("0.013802, 0.015485, 0.019868, 0.031316, 0.061642, 0.14240, 0.35740", \
+                        "0.013570, 0.015241, 0.019641, 0.031162, 0.061562, 0.14237, 0.35739", \
+                        "0.013399, 0.015042, 0.019402, 0.030931, 0.061413, 0.14230, 0.35736", \
+                        "0.013277, 0.014901, 0.019221, 0.030689, 0.061183, 0.14216, 0.35731", \
+                        "0.013587, 0.015140, 0.019342, 0.030662, 0.061013, 0.14197, 0.35723", \
+                        "0.015895, 0.017247, 0.021081, 0.031885, 0.061646, 0.14214, 0.35728", \
+                        "0.022740, 0.023780, 0.026991, 0.036828, 0.065304, 0.14433, 0.35836");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00050957, -0.0010628, -0.0052905, -0.016605, -0.046827, -0.12754, -0.34309", \
-                        "0.00035275, -0.0012066, -0.0054230, -0.016702, -0.046914, -0.12758, -0.34319", \
-                        "0.00020443, -0.0013538, -0.0055385, -0.016795, -0.046986, -0.12765, -0.34328", \
-                        "0.00022622, -0.0013582, -0.0055607, -0.016831, -0.047001, -0.12769, -0.34325", \
-                        "0.00098693, -0.00068659, -0.0050568, -0.016516, -0.046839, -0.12761, -0.34322", \
-                        "0.0037709, 0.0019641, -0.0027435, -0.014781, -0.045766, -0.12703, -0.34293", \
-                        "0.011385, 0.0093883, 0.0042475, -0.0087444, -0.041323, -0.12435, -0.34150");
+                    values ("0.00048829, -0.0010910, -0.0053177, -0.016626, -0.046847, -0.12756, -0.34313", \
+                        "0.00033859, -0.0012290, -0.0054373, -0.016726, -0.046933, -0.12764, -0.34321", \
+                        "0.00018874, -0.0013706, -0.0055581, -0.016817, -0.047000, -0.12770, -0.34326", \
+                        "0.00018638, -0.0013919, -0.0055984, -0.016859, -0.047031, -0.12772, -0.34328", \
+                        "0.00085363, -0.00080833, -0.0051625, -0.016595, -0.046889, -0.12765, -0.34325", \
+                        "0.0034261, 0.0016343, -0.0030314, -0.015010, -0.045917, -0.12712, -0.34298", \
+                        "0.010619, 0.0086499, 0.0035570, -0.0093454, -0.041793, -0.12465, -0.34166");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054603, 0.066365, 0.096956, 0.17669, 0.38717, 0.94752, 2.4430", \
-                        "0.058231, 0.069866, 0.10037, 0.18049, 0.39150, 0.95223, 2.4480", \
-                        "0.067398, 0.078864, 0.10906, 0.18900, 0.40041, 0.96166, 2.4577", \
-                        "0.085241, 0.098274, 0.12904, 0.20862, 0.41992, 0.98163, 2.4783", \
-                        "0.11414, 0.13098, 0.16968, 0.25536, 0.46614, 1.0277, 2.5249", \
-                        "0.17376, 0.19496, 0.24425, 0.35099, 0.57749, 1.1373, 2.6334", \
-                        "0.29891, 0.32616, 0.38897, 0.52519, 0.80745, 1.3984, 2.8895");
+                    values ("0.063395, 0.075860, 0.10801, 0.19167, 0.41259, 1.0008, 2.5706", \
+                        "0.066854, 0.079179, 0.11141, 0.19560, 0.41701, 1.0054, 2.5754", \
+                        "0.075773, 0.087887, 0.11985, 0.20405, 0.42600, 1.0150, 2.5852", \
+                        "0.094466, 0.10763, 0.13955, 0.22334, 0.44537, 1.0350, 2.6057", \
+                        "0.12532, 0.14207, 0.18132, 0.26970, 0.49125, 1.0809, 2.6523", \
+                        "0.18855, 0.20930, 0.25852, 0.36727, 0.60192, 1.1899, 2.7604", \
+                        "0.31960, 0.34593, 0.40798, 0.54552, 0.83504, 1.4497, 3.0155");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013588, 0.016052, 0.022231, 0.037768, 0.078068, 0.18482, 0.46933", \
-                        "0.017945, 0.020333, 0.026324, 0.041812, 0.082114, 0.18885, 0.47336", \
-                        "0.023842, 0.027435, 0.035367, 0.051472, 0.091659, 0.19833, 0.48285", \
-                        "0.028545, 0.033949, 0.045924, 0.069880, 0.11414, 0.22051, 0.50482", \
-                        "0.026590, 0.034596, 0.052594, 0.088913, 0.15544, 0.27246, 0.55595", \
-                        "0.0038296, 0.015710, 0.042551, 0.097047, 0.19761, 0.37189, 0.67555", \
-                        "-0.074363, -0.057071, -0.017416, 0.063834, 0.21461, 0.47754, 0.92022");
+                    values ("0.016364, 0.019137, 0.026099, 0.043634, 0.089153, 0.20975, 0.53093", \
+                        "0.020702, 0.023303, 0.030127, 0.047639, 0.093165, 0.21377, 0.53496", \
+                        "0.027852, 0.031514, 0.039694, 0.057242, 0.10269, 0.22325, 0.54441", \
+                        "0.034522, 0.039986, 0.052320, 0.077282, 0.12508, 0.24532, 0.56638", \
+                        "0.035715, 0.043774, 0.062119, 0.099815, 0.16974, 0.29689, 0.61722", \
+                        "0.017836, 0.029646, 0.056816, 0.11298, 0.21836, 0.40266, 0.73574", \
+                        "-0.053189, -0.035963, 0.0040287, 0.087260, 0.24443, 0.52179, 0.99168");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047681, 0.063328, 0.10516, 0.21656, 0.51337, 1.3065, 3.4241", \
-                        "0.047697, 0.063369, 0.10506, 0.21652, 0.51349, 1.3064, 3.4240", \
-                        "0.048091, 0.063522, 0.10511, 0.21659, 0.51342, 1.3065, 3.4240", \
-                        "0.056878, 0.069950, 0.10809, 0.21659, 0.51349, 1.3063, 3.4240", \
-                        "0.079489, 0.093517, 0.12929, 0.22637, 0.51363, 1.3065, 3.4239", \
-                        "0.11523, 0.13160, 0.17414, 0.27468, 0.53502, 1.3066, 3.4242", \
-                        "0.18193, 0.19984, 0.24788, 0.36726, 0.64126, 1.3467, 3.4241");
+                    values ("0.057962, 0.074598, 0.11889, 0.23667, 0.55086, 1.3898, 3.6300", \
+                        "0.057846, 0.074597, 0.11885, 0.23679, 0.55080, 1.3897, 3.6302", \
+                        "0.058080, 0.074600, 0.11888, 0.23677, 0.55089, 1.3898, 3.6300", \
+                        "0.065753, 0.080192, 0.12100, 0.23671, 0.55085, 1.3897, 3.6301", \
+                        "0.089522, 0.10418, 0.14117, 0.24536, 0.55075, 1.3898, 3.6302", \
+                        "0.12721, 0.14431, 0.18767, 0.29270, 0.57020, 1.3899, 3.6302", \
+                        "0.19726, 0.21571, 0.26468, 0.38825, 0.67493, 1.4261, 3.6303");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010610, 0.013572, 0.021127, 0.040911, 0.093793, 0.23523, 0.61316", \
-                        "0.012273, 0.014610, 0.021343, 0.040870, 0.093786, 0.23524, 0.61300", \
-                        "0.018863, 0.021408, 0.027102, 0.043118, 0.093785, 0.23519, 0.61306", \
-                        "0.030280, 0.034001, 0.042371, 0.059261, 0.10036, 0.23524, 0.61297", \
-                        "0.050414, 0.056195, 0.068506, 0.093281, 0.13924, 0.24904, 0.61312", \
-                        "0.088298, 0.096939, 0.11540, 0.15175, 0.21885, 0.33735, 0.63772", \
-                        "0.16176, 0.17494, 0.20353, 0.25767, 0.35545, 0.52857, 0.82788");
+                    values ("0.014071, 0.017442, 0.026186, 0.049374, 0.11135, 0.27680, 0.71761", \
+                        "0.015121, 0.018017, 0.026176, 0.049340, 0.11133, 0.27685, 0.71774", \
+                        "0.022031, 0.024700, 0.031075, 0.050935, 0.11132, 0.27661, 0.71762", \
+                        "0.034740, 0.038508, 0.047244, 0.065792, 0.11638, 0.27662, 0.71762", \
+                        "0.057165, 0.062694, 0.075367, 0.10145, 0.15218, 0.28678, 0.71767", \
+                        "0.098428, 0.10683, 0.12535, 0.16302, 0.23440, 0.36787, 0.73457", \
+                        "0.17755, 0.19074, 0.21869, 0.27370, 0.37606, 0.56281, 0.90700");
                 }
             }
         }

@@ -52,7 +52,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
     }
     cell ("gatelabs__lsiso_1") {
         area : 47.546;
-        cell_leakage_power : 0.039821;
+        cell_leakage_power : 0.039820;
         leakage_power () {
             value : 0.041160;
             when : "!A&!SLEEP";
@@ -66,7 +66,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.038696;
+            value : 0.038697;
             when : "A&SLEEP";
         }
         is_level_shifter : true;
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0048013;
-            rise_capacitance : 0.0048051;
-            fall_capacitance : 0.0047976;
+            capacitance : 0.0048441;
+            rise_capacitance : 0.0048438;
+            fall_capacitance : 0.0048443;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022599;
-            rise_capacitance : 0.0022534;
-            fall_capacitance : 0.0022663;
+            capacitance : 0.0023723;
+            rise_capacitance : 0.0023683;
+            fall_capacitance : 0.0023763;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.076261;
+            max_capacitance : 0.070146;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062407, 0.074764, 0.10625, 0.18698, 0.39807, 0.95871, 2.4543", \
-                        "0.067460, 0.079746, 0.11110, 0.19186, 0.40315, 0.96394, 2.4596", \
-                        "0.078829, 0.090904, 0.12195, 0.20271, 0.41448, 0.97563, 2.4716", \
-                        "0.10052, 0.11235, 0.14295, 0.22333, 0.43530, 0.99699, 2.4933", \
-                        "0.13921, 0.15089, 0.18100, 0.26062, 0.47211, 1.0341, 2.5309", \
-                        "0.21123, 0.22340, 0.25292, 0.33109, 0.54121, 1.1027, 2.5998", \
-                        "0.35010, 0.36374, 0.39351, 0.46994, 0.67750, 1.2368, 2.7331");
+                    values ("0.071424, 0.084187, 0.11680, 0.20108, 0.42229, 1.0106, 2.5805", \
+                        "0.076528, 0.089229, 0.12177, 0.20619, 0.42751, 1.0159, 2.5858", \
+                        "0.087909, 0.10049, 0.13288, 0.21744, 0.43926, 1.0279, 2.5979", \
+                        "0.11006, 0.12240, 0.15440, 0.23876, 0.46092, 1.0501, 2.6203", \
+                        "0.14956, 0.16172, 0.19324, 0.27701, 0.49887, 1.0884, 2.6591", \
+                        "0.22268, 0.23481, 0.26564, 0.34801, 0.56885, 1.1580, 2.7291", \
+                        "0.35900, 0.37182, 0.40236, 0.48313, 0.70160, 1.2891, 2.8596");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18994, 0.19561, 0.20791, 0.23225, 0.28083, 0.39103, 0.67566", \
-                        "0.19237, 0.19804, 0.21032, 0.23465, 0.28325, 0.39345, 0.67818", \
-                        "0.20342, 0.20906, 0.22132, 0.24562, 0.29424, 0.40443, 0.68918", \
-                        "0.23367, 0.23930, 0.25154, 0.27584, 0.32444, 0.43466, 0.71936", \
-                        "0.29435, 0.30000, 0.31221, 0.33651, 0.38512, 0.49535, 0.78006", \
-                        "0.39097, 0.39662, 0.40889, 0.43329, 0.48209, 0.59267, 0.87752", \
-                        "0.54614, 0.55179, 0.56403, 0.58842, 0.63717, 0.74760, 1.0328");
+                    values ("0.19826, 0.20400, 0.21671, 0.24258, 0.29573, 0.41878, 0.73840", \
+                        "0.20048, 0.20620, 0.21892, 0.24480, 0.29796, 0.42101, 0.74064", \
+                        "0.21105, 0.21675, 0.22943, 0.25529, 0.30846, 0.43151, 0.75102", \
+                        "0.24083, 0.24651, 0.25917, 0.28501, 0.33818, 0.46122, 0.78071", \
+                        "0.29927, 0.30497, 0.31759, 0.34344, 0.39658, 0.51965, 0.83936", \
+                        "0.39154, 0.39727, 0.40998, 0.43594, 0.48937, 0.61286, 0.93260", \
+                        "0.54034, 0.54606, 0.55875, 0.58472, 0.63803, 0.76141, 1.0817");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048791, 0.064357, 0.10577, 0.21659, 0.51342, 1.3064, 3.4240", \
-                        "0.048820, 0.064367, 0.10579, 0.21654, 0.51347, 1.3064, 3.4240", \
-                        "0.048832, 0.064403, 0.10569, 0.21656, 0.51334, 1.3064, 3.4240", \
-                        "0.049389, 0.064777, 0.10590, 0.21662, 0.51351, 1.3064, 3.4238", \
-                        "0.052688, 0.066799, 0.10664, 0.21704, 0.51352, 1.3065, 3.4238", \
-                        "0.061341, 0.073304, 0.10922, 0.21726, 0.51388, 1.3066, 3.4240", \
-                        "0.070593, 0.081537, 0.11409, 0.21791, 0.51389, 1.3068, 3.4242");
+                    values ("0.058934, 0.075251, 0.11915, 0.23665, 0.55089, 1.3897, 3.6300", \
+                        "0.058897, 0.075267, 0.11906, 0.23682, 0.55089, 1.3897, 3.6301", \
+                        "0.058922, 0.075291, 0.11916, 0.23669, 0.55074, 1.3897, 3.6299", \
+                        "0.059447, 0.075669, 0.11927, 0.23678, 0.55080, 1.3897, 3.6300", \
+                        "0.061742, 0.077119, 0.12010, 0.23699, 0.55092, 1.3898, 3.6301", \
+                        "0.068037, 0.081586, 0.12160, 0.23718, 0.55127, 1.3898, 3.6300", \
+                        "0.076278, 0.088632, 0.12529, 0.23777, 0.55157, 1.3903, 3.6300");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024915, 0.028722, 0.037526, 0.057430, 0.10590, 0.23932, 0.61324", \
-                        "0.024920, 0.028733, 0.037537, 0.057464, 0.10590, 0.23933, 0.61329", \
-                        "0.024923, 0.028717, 0.037557, 0.057453, 0.10589, 0.23930, 0.61329", \
-                        "0.024926, 0.028749, 0.037566, 0.057486, 0.10588, 0.23933, 0.61324", \
-                        "0.024966, 0.028760, 0.037600, 0.057501, 0.10591, 0.23928, 0.61324", \
-                        "0.025095, 0.028923, 0.037803, 0.057759, 0.10634, 0.23974, 0.61332", \
-                        "0.025114, 0.028919, 0.037751, 0.057668, 0.10612, 0.23977, 0.61425");
+                    values ("0.028183, 0.032205, 0.041870, 0.064498, 0.12127, 0.27785, 0.71255", \
+                        "0.028158, 0.032233, 0.041887, 0.064494, 0.12126, 0.27762, 0.71258", \
+                        "0.028181, 0.032241, 0.041914, 0.064518, 0.12128, 0.27763, 0.71265", \
+                        "0.028173, 0.032236, 0.041894, 0.064507, 0.12118, 0.27764, 0.71247", \
+                        "0.028143, 0.032206, 0.041899, 0.064490, 0.12126, 0.27762, 0.71193", \
+                        "0.028362, 0.032442, 0.042149, 0.064845, 0.12180, 0.27816, 0.71227", \
+                        "0.028359, 0.032442, 0.042116, 0.064765, 0.12155, 0.27850, 0.71330");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030985, 0.032733, 0.037243, 0.048846, 0.079287, 0.16011, 0.37544", \
-                        "0.031046, 0.032773, 0.037261, 0.048850, 0.079344, 0.16019, 0.37553", \
-                        "0.031532, 0.033222, 0.037664, 0.049284, 0.079808, 0.16074, 0.37610", \
-                        "0.033454, 0.035097, 0.039465, 0.051024, 0.081595, 0.16258, 0.37800", \
-                        "0.038311, 0.039896, 0.044163, 0.055597, 0.086113, 0.16715, 0.38268", \
-                        "0.049341, 0.050838, 0.054955, 0.066189, 0.096493, 0.17748, 0.39310", \
-                        "0.073110, 0.074556, 0.078556, 0.089548, 0.11946, 0.20014, 0.41573");
+                    values ("0.028261, 0.029971, 0.034412, 0.045929, 0.076298, 0.15707, 0.37208", \
+                        "0.028298, 0.029997, 0.034430, 0.045962, 0.076355, 0.15714, 0.37215", \
+                        "0.028795, 0.030470, 0.034882, 0.046442, 0.076895, 0.15773, 0.37276", \
+                        "0.030620, 0.032257, 0.036613, 0.048143, 0.078652, 0.15955, 0.37464", \
+                        "0.035143, 0.036726, 0.040986, 0.052407, 0.082895, 0.16386, 0.37903", \
+                        "0.045286, 0.046799, 0.050947, 0.062190, 0.092488, 0.17344, 0.38874", \
+                        "0.066591, 0.068061, 0.072093, 0.083135, 0.11311, 0.19380, 0.40919");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048976, 0.047459, 0.043454, 0.032430, 0.0023898, -0.078286, -0.29393", \
-                        "0.047889, 0.046376, 0.042336, 0.031316, 0.0012768, -0.079385, -0.29495", \
-                        "0.047032, 0.045516, 0.041461, 0.030424, 0.00038561, -0.080270, -0.29585", \
-                        "0.046631, 0.045110, 0.041053, 0.030004, -0.000039306, -0.080690, -0.29628", \
-                        "0.047740, 0.046216, 0.042150, 0.031091, 0.0010602, -0.079586, -0.29512", \
-                        "0.050237, 0.048697, 0.044641, 0.033602, 0.0035421, -0.077095, -0.29263", \
-                        "0.055096, 0.053568, 0.049491, 0.038437, 0.0084233, -0.072216, -0.28778");
+                    values ("0.044968, 0.043451, 0.039391, 0.028312, -0.0017695, -0.082452, -0.29803", \
+                        "0.043966, 0.042447, 0.038382, 0.027298, -0.0027766, -0.083453, -0.29902", \
+                        "0.043094, 0.041569, 0.037491, 0.026398, -0.0036792, -0.084348, -0.29992", \
+                        "0.042698, 0.041169, 0.037080, 0.025976, -0.0040998, -0.084770, -0.30034", \
+                        "0.043608, 0.042080, 0.037993, 0.026884, -0.0031912, -0.083847, -0.29941", \
+                        "0.045682, 0.044150, 0.040047, 0.028937, -0.0011333, -0.081787, -0.29734", \
+                        "0.049845, 0.048316, 0.044211, 0.033106, 0.0030321, -0.077608, -0.29316");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062407, 0.074764, 0.10625, 0.18698, 0.39807, 0.95871, 2.4543", \
-                        "0.067460, 0.079746, 0.11110, 0.19186, 0.40315, 0.96394, 2.4596", \
-                        "0.078829, 0.090904, 0.12195, 0.20271, 0.41448, 0.97563, 2.4716", \
-                        "0.10052, 0.11235, 0.14295, 0.22333, 0.43530, 0.99699, 2.4933", \
-                        "0.13921, 0.15089, 0.18100, 0.26062, 0.47211, 1.0341, 2.5309", \
-                        "0.21123, 0.22340, 0.25292, 0.33109, 0.54121, 1.1027, 2.5998", \
-                        "0.35010, 0.36374, 0.39351, 0.46994, 0.67750, 1.2368, 2.7331");
+                    values ("0.071424, 0.084187, 0.11680, 0.20108, 0.42229, 1.0106, 2.5805", \
+                        "0.076528, 0.089229, 0.12177, 0.20619, 0.42751, 1.0159, 2.5858", \
+                        "0.087909, 0.10049, 0.13288, 0.21744, 0.43926, 1.0279, 2.5979", \
+                        "0.11006, 0.12240, 0.15440, 0.23876, 0.46092, 1.0501, 2.6203", \
+                        "0.14956, 0.16172, 0.19324, 0.27701, 0.49887, 1.0884, 2.6591", \
+                        "0.22268, 0.23481, 0.26564, 0.34801, 0.56885, 1.1580, 2.7291", \
+                        "0.35900, 0.37182, 0.40236, 0.48313, 0.70160, 1.2891, 2.8596");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18994, 0.19561, 0.20791, 0.23225, 0.28083, 0.39103, 0.67566", \
-                        "0.19237, 0.19804, 0.21032, 0.23465, 0.28325, 0.39345, 0.67818", \
-                        "0.20342, 0.20906, 0.22132, 0.24562, 0.29424, 0.40443, 0.68918", \
-                        "0.23367, 0.23930, 0.25154, 0.27584, 0.32444, 0.43466, 0.71936", \
-                        "0.29435, 0.30000, 0.31221, 0.33651, 0.38512, 0.49535, 0.78006", \
-                        "0.39097, 0.39662, 0.40889, 0.43329, 0.48209, 0.59267, 0.87752", \
-                        "0.54614, 0.55179, 0.56403, 0.58842, 0.63717, 0.74760, 1.0328");
+                    values ("0.19826, 0.20400, 0.21671, 0.24258, 0.29573, 0.41878, 0.73840", \
+                        "0.20048, 0.20620, 0.21892, 0.24480, 0.29796, 0.42101, 0.74064", \
+                        "0.21105, 0.21675, 0.22943, 0.25529, 0.30846, 0.43151, 0.75102", \
+                        "0.24083, 0.24651, 0.25917, 0.28501, 0.33818, 0.46122, 0.78071", \
+                        "0.29927, 0.30497, 0.31759, 0.34344, 0.39658, 0.51965, 0.83936", \
+                        "0.39154, 0.39727, 0.40998, 0.43594, 0.48937, 0.61286, 0.93260", \
+                        "0.54034, 0.54606, 0.55875, 0.58472, 0.63803, 0.76141, 1.0817");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048791, 0.064357, 0.10577, 0.21659, 0.51342, 1.3064, 3.4240", \
-                        "0.048820, 0.064367, 0.10579, 0.21654, 0.51347, 1.3064, 3.4240", \
-                        "0.048832, 0.064403, 0.10569, 0.21656, 0.51334, 1.3064, 3.4240", \
-                        "0.049389, 0.064777, 0.10590, 0.21662, 0.51351, 1.3064, 3.4238", \
-                        "0.052688, 0.066799, 0.10664, 0.21704, 0.51352, 1.3065, 3.4238", \
-                        "0.061341, 0.073304, 0.10922, 0.21726, 0.51388, 1.3066, 3.4240", \
-                        "0.070593, 0.081537, 0.11409, 0.21791, 0.51389, 1.3068, 3.4242");
+                    values ("0.058934, 0.075251, 0.11915, 0.23665, 0.55089, 1.3897, 3.6300", \
+                        "0.058897, 0.075267, 0.11906, 0.23682, 0.55089, 1.3897, 3.6301", \
+                        "0.058922, 0.075291, 0.11916, 0.23669, 0.55074, 1.3897, 3.6299", \
+                        "0.059447, 0.075669, 0.11927, 0.23678, 0.55080, 1.3897, 3.6300", \
+                        "0.061742, 0.077119, 0.12010, 0.23699, 0.55092, 1.3898, 3.6301", \
+                        "0.068037, 0.081586, 0.12160, 0.23718, 0.55127, 1.3898, 3.6300", \
+                        "0.076278, 0.088632, 0.12529, 0.23777, 0.55157, 1.3903, 3.6300");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024915, 0.028722, 0.037526, 0.057430, 0.10590, 0.23932, 0.61324", \
-                        "0.024920, 0.028733, 0.037537, 0.057464, 0.10590, 0.23933, 0.61329", \
-                        "0.024923, 0.028717, 0.037557, 0.057453, 0.10589, 0.23930, 0.61329", \
-                        "0.024926, 0.028749, 0.037566, 0.057486, 0.10588, 0.23933, 0.61324", \
-                        "0.024966, 0.028760, 0.037600, 0.057501, 0.10591, 0.23928, 0.61324", \
-                        "0.025095, 0.028923, 0.037803, 0.057759, 0.10634, 0.23974, 0.61332", \
-                        "0.025114, 0.028919, 0.037751, 0.057668, 0.10612, 0.23977, 0.61425");
+                    values ("0.028183, 0.032205, 0.041870, 0.064498, 0.12127, 0.27785, 0.71255", \
+                        "0.028158, 0.032233, 0.041887, 0.064494, 0.12126, 0.27762, 0.71258", \
+                        "0.028181, 0.032241, 0.041914, 0.064518, 0.12128, 0.27763, 0.71265", \
+                        "0.028173, 0.032236, 0.041894, 0.064507, 0.12118, 0.27764, 0.71247", \
+                        "0.028143, 0.032206, 0.041899, 0.064490, 0.12126, 0.27762, 0.71193", \
+                        "0.028362, 0.032442, 0.042149, 0.064845, 0.12180, 0.27816, 0.71227", \
+                        "0.028359, 0.032442, 0.042116, 0.064765, 0.12155, 0.27850, 0.71330");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054531, 0.066280, 0.096876, 0.17660, 0.38708, 0.94744, 2.4429", \
-                        "0.058146, 0.069794, 0.10030, 0.18040, 0.39140, 0.95215, 2.4479", \
-                        "0.067363, 0.078812, 0.10902, 0.18893, 0.40032, 0.96160, 2.4577", \
-                        "0.085208, 0.098237, 0.12899, 0.20855, 0.41987, 0.98160, 2.4782", \
-                        "0.11412, 0.13095, 0.16965, 0.25532, 0.46612, 1.0277, 2.5248", \
-                        "0.17375, 0.19495, 0.24424, 0.35097, 0.57745, 1.1373, 2.6333", \
-                        "0.29890, 0.32615, 0.38895, 0.52517, 0.80742, 1.3984, 2.8895");
+                    values ("0.063316, 0.075778, 0.10792, 0.19157, 0.41252, 1.0007, 2.5705", \
+                        "0.066763, 0.079103, 0.11132, 0.19552, 0.41693, 1.0054, 2.5753", \
+                        "0.075718, 0.087818, 0.11978, 0.20398, 0.42594, 1.0149, 2.5852", \
+                        "0.094429, 0.10759, 0.13950, 0.22329, 0.44532, 1.0350, 2.6057", \
+                        "0.12530, 0.14205, 0.18129, 0.26967, 0.49121, 1.0809, 2.6522", \
+                        "0.18854, 0.20929, 0.25851, 0.36725, 0.60188, 1.1899, 2.7604", \
+                        "0.31959, 0.34592, 0.40796, 0.54551, 0.83502, 1.4497, 3.0155");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013599, 0.016064, 0.022241, 0.037776, 0.078075, 0.18482, 0.46933", \
-                        "0.017956, 0.020343, 0.026333, 0.041818, 0.082117, 0.18884, 0.47337", \
-                        "0.023856, 0.027446, 0.035375, 0.051477, 0.091662, 0.19834, 0.48284", \
-                        "0.028559, 0.033958, 0.045934, 0.069888, 0.11415, 0.22051, 0.50482", \
-                        "0.026597, 0.034601, 0.052598, 0.088916, 0.15545, 0.27246, 0.55595", \
-                        "0.0038260, 0.015709, 0.042553, 0.097049, 0.19761, 0.37190, 0.67555", \
-                        "-0.074374, -0.057083, -0.017422, 0.063832, 0.21461, 0.47754, 0.92022");
+                    values ("0.016373, 0.019147, 0.026107, 0.043640, 0.089155, 0.20975, 0.53093", \
+                        "0.020710, 0.023312, 0.030135, 0.047643, 0.093165, 0.21377, 0.53496", \
+                        "0.027860, 0.031522, 0.039700, 0.057246, 0.10269, 0.22325, 0.54440", \
+                        "0.034527, 0.039992, 0.052325, 0.077273, 0.12509, 0.24533, 0.56637", \
+                        "0.035718, 0.043775, 0.062122, 0.099819, 0.16974, 0.29688, 0.61722", \
+                        "0.017830, 0.029643, 0.056815, 0.11298, 0.21836, 0.40266, 0.73574", \
+                        "-0.053205, -0.035975, 0.0040191, 0.087256, 0.24443, 0.52179, 0.99168");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047646, 0.063270, 0.10512, 0.21650, 0.51331, 1.3064, 3.4240", \
-                        "0.047663, 0.063333, 0.10499, 0.21637, 0.51347, 1.3063, 3.4240", \
-                        "0.048063, 0.063475, 0.10515, 0.21652, 0.51345, 1.3064, 3.4240", \
-                        "0.056852, 0.069913, 0.10805, 0.21635, 0.51344, 1.3063, 3.4239", \
-                        "0.079482, 0.093453, 0.12929, 0.22630, 0.51354, 1.3065, 3.4240", \
-                        "0.11524, 0.13160, 0.17412, 0.27465, 0.53497, 1.3066, 3.4241", \
-                        "0.18194, 0.19985, 0.24787, 0.36724, 0.64124, 1.3466, 3.4240");
+                    values ("0.057930, 0.074562, 0.11887, 0.23658, 0.55077, 1.3898, 3.6300", \
+                        "0.057902, 0.074565, 0.11878, 0.23676, 0.55072, 1.3897, 3.6301", \
+                        "0.058083, 0.074558, 0.11880, 0.23673, 0.55071, 1.3898, 3.6300", \
+                        "0.065739, 0.080162, 0.12101, 0.23668, 0.55081, 1.3896, 3.6300", \
+                        "0.089521, 0.10417, 0.14114, 0.24540, 0.55072, 1.3898, 3.6300", \
+                        "0.12722, 0.14431, 0.18767, 0.29268, 0.57013, 1.3898, 3.6302", \
+                        "0.19727, 0.21573, 0.26467, 0.38823, 0.67490, 1.4261, 3.6302");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010615, 0.013567, 0.021122, 0.040903, 0.093785, 0.23521, 0.61298", \
-                        "0.012252, 0.014603, 0.021335, 0.040858, 0.093779, 0.23516, 0.61301", \
-                        "0.018856, 0.021388, 0.027085, 0.043111, 0.093779, 0.23519, 0.61315", \
-                        "0.030210, 0.033975, 0.042339, 0.059241, 0.10035, 0.23523, 0.61297", \
-                        "0.050370, 0.056162, 0.068482, 0.093265, 0.13924, 0.24908, 0.61312", \
-                        "0.088258, 0.096905, 0.11538, 0.15173, 0.21884, 0.33735, 0.63773", \
-                        "0.16172, 0.17491, 0.20351, 0.25765, 0.35545, 0.52857, 0.82786");
+                    values ("0.014067, 0.017434, 0.026188, 0.049362, 0.11134, 0.27677, 0.71761", \
+                        "0.015115, 0.018008, 0.026164, 0.049329, 0.11126, 0.27682, 0.71771", \
+                        "0.022013, 0.024685, 0.031057, 0.050924, 0.11131, 0.27661, 0.71777", \
+                        "0.034712, 0.038487, 0.047227, 0.065741, 0.11636, 0.27664, 0.71762", \
+                        "0.057132, 0.062666, 0.075347, 0.10144, 0.15218, 0.28677, 0.71766", \
+                        "0.098395, 0.10680, 0.12533, 0.16301, 0.23440, 0.36787, 0.73458", \
+                        "0.17752, 0.19071, 0.21867, 0.27369, 0.37606, 0.56281, 0.90703");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012229, 0.013912, 0.018313, 0.029797, 0.060148, 0.14093, 0.35624", \
-                        "0.012008, 0.013680, 0.018066, 0.029631, 0.060050, 0.14089, 0.35623", \
-                        "0.011872, 0.013501, 0.017860, 0.029365, 0.059891, 0.14080, 0.35619", \
-                        "0.011779, 0.013400, 0.017708, 0.029158, 0.059637, 0.14063, 0.35612", \
-                        "0.012134, 0.013683, 0.017875, 0.029173, 0.059495, 0.14044, 0.35600", \
-                        "0.014524, 0.015876, 0.019715, 0.030504, 0.060222, 0.14066, 0.35600", \
-                        "0.021603, 0.022617, 0.025807, 0.035651, 0.064110, 0.14305, 0.35715");
+                    values ("0.013775, 0.015457, 0.019840, 0.031289, 0.061614, 0.14237, 0.35737", \
+                        "0.013542, 0.015213, 0.019614, 0.031134, 0.061535, 0.14234, 0.35736", \
+                        "0.013371, 0.015014, 0.019375, 0.030903, 0.061385, 0.14227, 0.35734", \
+                        "0.013249, 0.014873, 0.019193, 0.030661, 0.061155, 0.14213, 0.35729", \
+                        "0.013560, 0.015113, 0.019314, 0.030634, 0.060985, 0.14194, 0.35720", \
+                        "0.015868, 0.017219, 0.021054, 0.031857, 0.061619, 0.14211, 0.35725", \
+                        "0.022712, 0.023753, 0.026963, 0.036800, 0.065277, 0.14430, 0.35834");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00053899, -0.0010334, -0.0052614, -0.016576, -0.046798, -0.12751, -0.34308", \
-                        "0.00038318, -0.0011773, -0.0053937, -0.016677, -0.046885, -0.12759, -0.34316", \
-                        "0.00023368, -0.0013248, -0.0055096, -0.016766, -0.046957, -0.12762, -0.34325", \
-                        "0.00025526, -0.0013302, -0.0055323, -0.016799, -0.046972, -0.12766, -0.34322", \
-                        "0.0010141, -0.00065913, -0.0050308, -0.016491, -0.046808, -0.12758, -0.34318", \
-                        "0.0037980, 0.0019902, -0.0027158, -0.014753, -0.045737, -0.12700, -0.34290", \
-                        "0.011412, 0.0094154, 0.0042746, -0.0087168, -0.041295, -0.12432, -0.34147");
+                    values ("0.00051634, -0.0010631, -0.0052897, -0.016598, -0.046819, -0.12754, -0.34311", \
+                        "0.00036679, -0.0012009, -0.0054092, -0.016698, -0.046905, -0.12762, -0.34318", \
+                        "0.00021667, -0.0013427, -0.0055303, -0.016789, -0.046972, -0.12767, -0.34323", \
+                        "0.00021352, -0.0013646, -0.0055709, -0.016832, -0.047004, -0.12769, -0.34325", \
+                        "0.00088032, -0.00078145, -0.0051354, -0.016568, -0.046861, -0.12762, -0.34322", \
+                        "0.0034524, 0.0016607, -0.0030046, -0.014983, -0.045890, -0.12709, -0.34295", \
+                        "0.010645, 0.0086763, 0.0035836, -0.0093185, -0.041765, -0.12462, -0.34163");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054531, 0.066280, 0.096876, 0.17660, 0.38708, 0.94744, 2.4429", \
-                        "0.058146, 0.069794, 0.10030, 0.18040, 0.39140, 0.95215, 2.4479", \
-                        "0.067363, 0.078812, 0.10902, 0.18893, 0.40032, 0.96160, 2.4577", \
-                        "0.085208, 0.098237, 0.12899, 0.20855, 0.41987, 0.98160, 2.4782", \
-                        "0.11412, 0.13095, 0.16965, 0.25532, 0.46612, 1.0277, 2.5248", \
-                        "0.17375, 0.19495, 0.24424, 0.35097, 0.57745, 1.1373, 2.6333", \
-                        "0.29890, 0.32615, 0.38895, 0.52517, 0.80742, 1.3984, 2.8895");
+                    values ("0.063316, 0.075778, 0.10792, 0.19157, 0.41252, 1.0007, 2.5705", \
+                        "0.066763, 0.079103, 0.11132, 0.19552, 0.41693, 1.0054, 2.5753", \
+                        "0.075718, 0.087818, 0.11978, 0.20398, 0.42594, 1.0149, 2.5852", \
+                        "0.094429, 0.10759, 0.13950, 0.22329, 0.44532, 1.0350, 2.6057", \
+                        "0.12530, 0.14205, 0.18129, 0.26967, 0.49121, 1.0809, 2.6522", \
+                        "0.18854, 0.20929, 0.25851, 0.36725, 0.60188, 1.1899, 2.7604", \
+                        "0.31959, 0.34592, 0.40796, 0.54551, 0.83502, 1.4497, 3.0155");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013599, 0.016064, 0.022241, 0.037776, 0.078075, 0.18482, 0.46933", \
-                        "0.017956, 0.020343, 0.026333, 0.041818, 0.082117, 0.18884, 0.47337", \
-                        "0.023856, 0.027446, 0.035375, 0.051477, 0.091662, 0.19834, 0.48284", \
-                        "0.028559, 0.033958, 0.045934, 0.069888, 0.11415, 0.22051, 0.50482", \
-                        "0.026597, 0.034601, 0.052598, 0.088916, 0.15545, 0.27246, 0.55595", \
-                        "0.0038260, 0.015709, 0.042553, 0.097049, 0.19761, 0.37190, 0.67555", \
-                        "-0.074374, -0.057083, -0.017422, 0.063832, 0.21461, 0.47754, 0.92022");
+                    values ("0.016373, 0.019147, 0.026107, 0.043640, 0.089155, 0.20975, 0.53093", \
+                        "0.020710, 0.023312, 0.030135, 0.047643, 0.093165, 0.21377, 0.53496", \
+                        "0.027860, 0.031522, 0.039700, 0.057246, 0.10269, 0.22325, 0.54440", \
+                        "0.034527, 0.039992, 0.052325, 0.077273, 0.12509, 0.24533, 0.56637", \
+                        "0.035718, 0.043775, 0.062122, 0.099819, 0.16974, 0.29688, 0.61722", \
+                        "0.017830, 0.029643, 0.056815, 0.11298, 0.21836, 0.40266, 0.73574", \
+                        "-0.053205, -0.035975, 0.0040191, 0.087256, 0.24443, 0.52179, 0.99168");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047646, 0.063270, 0.10512, 0.21650, 0.51331, 1.3064, 3.4240", \
-                        "0.047663, 0.063333, 0.10499, 0.21637, 0.51347, 1.3063, 3.4240", \
-                        "0.048063, 0.063475, 0.10515, 0.21652, 0.51345, 1.3064, 3.4240", \
-                        "0.056852, 0.069913, 0.10805, 0.21635, 0.51344, 1.3063, 3.4239", \
-                        "0.079482, 0.093453, 0.12929, 0.22630, 0.51354, 1.3065, 3.4240", \
-                        "0.11524, 0.13160, 0.17412, 0.27465, 0.53497, 1.3066, 3.4241", \
-                        "0.18194, 0.19985, 0.24787, 0.36724, 0.64124, 1.3466, 3.4240");
+                    values ("0.057930, 0.074562, 0.11887, 0.23658, 0.55077, 1.3898, 3.6300", \
+                        "0.057902, 0.074565, 0.11878, 0.23676, 0.55072, 1.3897, 3.6301", \
+                        "0.058083, 0.074558, 0.11880, 0.23673, 0.55071, 1.3898, 3.6300", \
+                        "0.065739, 0.080162, 0.12101, 0.23668, 0.55081, 1.3896, 3.6300", \
+                        "0.089521, 0.10417, 0.14114, 0.24540, 0.55072, 1.3898, 3.6300", \
+                        "0.12722, 0.14431, 0.18767, 0.29268, 0.57013, 1.3898, 3.6302", \
+                        "0.19727, 0.21573, 0.26467, 0.38823, 0.67490, 1.4261, 3.6302");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010615, 0.013567, 0.021122, 0.040903, 0.093785, 0.23521, 0.61298", \
-                        "0.012252, 0.014603, 0.021335, 0.040858, 0.093779, 0.23516, 0.61301", \
-                        "0.018856, 0.021388, 0.027085, 0.043111, 0.093779, 0.23519, 0.61315", \
-                        "0.030210, 0.033975, 0.042339, 0.059241, 0.10035, 0.23523, 0.61297", \
-                        "0.050370, 0.056162, 0.068482, 0.093265, 0.13924, 0.24908, 0.61312", \
-                        "0.088258, 0.096905, 0.11538, 0.15173, 0.21884, 0.33735, 0.63773", \
-                        "0.16172, 0.17491, 0.20351, 0.25765, 0.35545, 0.52857, 0.82786");
+                    values ("0.014067, 0.017434, 0.026188, 0.049362, 0.11134, 0.27677, 0.71761", \
+                        "0.015115, 0.018008, 0.026164, 0.049329, 0.11126, 0.27682, 0.71771", \
+                        "0.022013, 0.024685, 0.031057, 0.050924, 0.11131, 0.27661, 0.71777", \
+                        "0.034712, 0.038487, 0.047227, 0.065741, 0.11636, 0.27664, 0.71762", \
+                        "0.057132, 0.062666, 0.075347, 0.10144, 0.15218, 0.28677, 0.71766", \
+                        "0.098395, 0.10680, 0.12533, 0.16301, 0.23440, 0.36787, 0.73458", \
+                        "0.17752, 0.19071, 0.21867, 0.27369, 0.37606, 0.56281, 0.90703");
                 }
             }
         }

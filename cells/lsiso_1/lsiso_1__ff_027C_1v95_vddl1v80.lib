@@ -54,15 +54,15 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v80") {
         area : 47.546;
         cell_leakage_power : 0.042143;
         leakage_power () {
-            value : 0.042196;
+            value : 0.042195;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.041626;
+            value : 0.041625;
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.042446;
+            value : 0.042445;
             when : "A&!SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0048534;
-            rise_capacitance : 0.0048535;
-            fall_capacitance : 0.0048533;
+            capacitance : 0.0048977;
+            rise_capacitance : 0.0048975;
+            fall_capacitance : 0.0048978;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022587;
-            rise_capacitance : 0.0022536;
-            fall_capacitance : 0.0022638;
+            capacitance : 0.0023722;
+            rise_capacitance : 0.0023683;
+            fall_capacitance : 0.0023762;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.076266;
+            max_capacitance : 0.070151;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058978, 0.071328, 0.10273, 0.18324, 0.39415, 0.95467, 2.4503", \
-                        "0.063190, 0.075392, 0.10667, 0.18739, 0.39856, 0.95931, 2.4550", \
-                        "0.071613, 0.083660, 0.11472, 0.19552, 0.40716, 0.96829, 2.4642", \
-                        "0.085259, 0.097105, 0.12782, 0.20826, 0.42018, 0.98183, 2.4781", \
-                        "0.10571, 0.11739, 0.14762, 0.22745, 0.43905, 1.0010, 2.4977", \
-                        "0.13569, 0.14780, 0.17743, 0.25591, 0.46647, 1.0281, 2.5252", \
-                        "0.17668, 0.19033, 0.22007, 0.29669, 0.50477, 1.0647, 2.5613");
+                    values ("0.067935, 0.080688, 0.11321, 0.19726, 0.41836, 1.0066, 2.5764", \
+                        "0.072192, 0.084847, 0.11736, 0.20164, 0.42293, 1.0113, 2.5811", \
+                        "0.080758, 0.093309, 0.12572, 0.21026, 0.43200, 1.0206, 2.5906", \
+                        "0.094802, 0.10724, 0.13935, 0.22375, 0.44585, 1.0349, 2.6052", \
+                        "0.11608, 0.12831, 0.15994, 0.24390, 0.46594, 1.0554, 2.6260", \
+                        "0.14771, 0.15991, 0.19085, 0.27348, 0.49467, 1.0841, 2.6550", \
+                        "0.19106, 0.20386, 0.23432, 0.31515, 0.53399, 1.1219, 2.6926");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17360, 0.17930, 0.19159, 0.21592, 0.26452, 0.37471, 0.65934", \
-                        "0.17525, 0.18090, 0.19317, 0.21748, 0.26608, 0.37630, 0.66104", \
-                        "0.18512, 0.19076, 0.20298, 0.22729, 0.27588, 0.38610, 0.67074", \
-                        "0.21091, 0.21653, 0.22874, 0.25302, 0.30162, 0.41185, 0.69660", \
-                        "0.25444, 0.26009, 0.27229, 0.29660, 0.34522, 0.45546, 0.74020", \
-                        "0.32188, 0.32754, 0.33982, 0.36422, 0.41307, 0.52381, 0.80866", \
-                        "0.44314, 0.44882, 0.46116, 0.48572, 0.53476, 0.64553, 0.93106");
+                    values ("0.18327, 0.18899, 0.20170, 0.22758, 0.28073, 0.40378, 0.72329", \
+                        "0.18450, 0.19023, 0.20292, 0.22880, 0.28196, 0.40502, 0.72451", \
+                        "0.19379, 0.19950, 0.21217, 0.23802, 0.29118, 0.41424, 0.73372", \
+                        "0.21883, 0.22454, 0.23718, 0.26301, 0.31616, 0.43922, 0.75874", \
+                        "0.26070, 0.26641, 0.27903, 0.30488, 0.35803, 0.48108, 0.80057", \
+                        "0.32578, 0.33149, 0.34421, 0.37020, 0.42369, 0.54744, 0.86741", \
+                        "0.44507, 0.45085, 0.46367, 0.48986, 0.54362, 0.66741, 0.98801");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048607, 0.064102, 0.10563, 0.21665, 0.51336, 1.3064, 3.4240", \
-                        "0.048551, 0.064182, 0.10551, 0.21665, 0.51346, 1.3063, 3.4239", \
-                        "0.048607, 0.064200, 0.10568, 0.21663, 0.51341, 1.3063, 3.4240", \
-                        "0.049353, 0.064637, 0.10590, 0.21653, 0.51328, 1.3064, 3.4240", \
-                        "0.051744, 0.066275, 0.10663, 0.21709, 0.51357, 1.3064, 3.4240", \
-                        "0.059861, 0.072163, 0.10865, 0.21731, 0.51384, 1.3065, 3.4238", \
-                        "0.070553, 0.081487, 0.11406, 0.21778, 0.51419, 1.3067, 3.4239");
+                    values ("0.058715, 0.075070, 0.11909, 0.23661, 0.55077, 1.3897, 3.6301", \
+                        "0.058686, 0.074986, 0.11903, 0.23655, 0.55084, 1.3898, 3.6301", \
+                        "0.058733, 0.075040, 0.11906, 0.23668, 0.55071, 1.3896, 3.6299", \
+                        "0.059379, 0.075656, 0.11933, 0.23677, 0.55076, 1.3898, 3.6301", \
+                        "0.061315, 0.076877, 0.11995, 0.23703, 0.55086, 1.3897, 3.6300", \
+                        "0.067286, 0.081181, 0.12131, 0.23724, 0.55136, 1.3898, 3.6302", \
+                        "0.076015, 0.088266, 0.12500, 0.23771, 0.55139, 1.3902, 3.6302");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024907, 0.028700, 0.037515, 0.057420, 0.10587, 0.23931, 0.61323", \
-                        "0.024893, 0.028710, 0.037529, 0.057460, 0.10588, 0.23932, 0.61327", \
-                        "0.024898, 0.028718, 0.037560, 0.057472, 0.10590, 0.23932, 0.61320", \
-                        "0.024938, 0.028725, 0.037572, 0.057482, 0.10589, 0.23931, 0.61329", \
-                        "0.025061, 0.028828, 0.037663, 0.057541, 0.10590, 0.23933, 0.61327", \
-                        "0.025110, 0.028947, 0.037818, 0.057803, 0.10641, 0.24006, 0.61344", \
-                        "0.025361, 0.029202, 0.038123, 0.058139, 0.10671, 0.24025, 0.61449");
+                    values ("0.028174, 0.032219, 0.041871, 0.064511, 0.12120, 0.27763, 0.71281", \
+                        "0.028158, 0.032206, 0.041874, 0.064491, 0.12122, 0.27761, 0.71255", \
+                        "0.028146, 0.032231, 0.041880, 0.064507, 0.12122, 0.27759, 0.71230", \
+                        "0.028144, 0.032196, 0.041886, 0.064510, 0.12126, 0.27765, 0.71260", \
+                        "0.028245, 0.032279, 0.041947, 0.064524, 0.12120, 0.27780, 0.71280", \
+                        "0.028414, 0.032494, 0.042220, 0.064951, 0.12189, 0.27853, 0.71243", \
+                        "0.028804, 0.032884, 0.042658, 0.065435, 0.12234, 0.27879, 0.71423");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030512, 0.032272, 0.036768, 0.048339, 0.078749, 0.15957, 0.37489", \
-                        "0.030544, 0.032262, 0.036753, 0.048355, 0.078803, 0.15963, 0.37498", \
-                        "0.030919, 0.032605, 0.037064, 0.048682, 0.079209, 0.16012, 0.37548", \
-                        "0.032644, 0.034291, 0.038676, 0.050248, 0.080812, 0.16179, 0.37723", \
-                        "0.037245, 0.038833, 0.043113, 0.054581, 0.085098, 0.16613, 0.38165", \
-                        "0.047922, 0.049457, 0.053586, 0.064857, 0.095203, 0.17621, 0.39184", \
-                        "0.071499, 0.072935, 0.076942, 0.087955, 0.11795, 0.19871, 0.41441");
+                    values ("0.027771, 0.029482, 0.033912, 0.045404, 0.075748, 0.15651, 0.37152", \
+                        "0.027778, 0.029478, 0.033907, 0.045427, 0.075808, 0.15659, 0.37160", \
+                        "0.028220, 0.029899, 0.034313, 0.045872, 0.076315, 0.15714, 0.37217", \
+                        "0.029865, 0.031507, 0.035871, 0.047409, 0.077915, 0.15880, 0.37388", \
+                        "0.034164, 0.035760, 0.040036, 0.051486, 0.081966, 0.16293, 0.37811", \
+                        "0.044124, 0.045681, 0.049841, 0.061108, 0.091443, 0.17240, 0.38772", \
+                        "0.066133, 0.067618, 0.071650, 0.082686, 0.11270, 0.19346, 0.40893");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051734, 0.050206, 0.046195, 0.035198, 0.0051382, -0.075536, -0.29110", \
-                        "0.050435, 0.048926, 0.044895, 0.033860, 0.0038222, -0.076843, -0.29247", \
-                        "0.049559, 0.048039, 0.043992, 0.032945, 0.0028863, -0.077753, -0.29330", \
-                        "0.049651, 0.048130, 0.044075, 0.033014, 0.0029697, -0.077679, -0.29324", \
-                        "0.050936, 0.049405, 0.045342, 0.034278, 0.0042428, -0.076394, -0.29196", \
-                        "0.053880, 0.052341, 0.048276, 0.037204, 0.0071720, -0.073464, -0.28897", \
-                        "0.061250, 0.059711, 0.055650, 0.044571, 0.014553, -0.066072, -0.28158");
+                    values ("0.047828, 0.046320, 0.042262, 0.031179, 0.0010961, -0.079582, -0.29516", \
+                        "0.046615, 0.045095, 0.041028, 0.029941, -0.00013485, -0.080808, -0.29638", \
+                        "0.045674, 0.044151, 0.040071, 0.028970, -0.0011091, -0.081776, -0.29734", \
+                        "0.045726, 0.044196, 0.040108, 0.028997, -0.0010836, -0.081748, -0.29731", \
+                        "0.046775, 0.045241, 0.041142, 0.030032, -0.000040371, -0.080681, -0.29624", \
+                        "0.049370, 0.047829, 0.043730, 0.032620, 0.0025397, -0.078099, -0.29363", \
+                        "0.056379, 0.054845, 0.050741, 0.039630, 0.0095785, -0.071053, -0.28659");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058978, 0.071328, 0.10273, 0.18324, 0.39415, 0.95467, 2.4503", \
-                        "0.063190, 0.075392, 0.10667, 0.18739, 0.39856, 0.95931, 2.4550", \
-                        "0.071613, 0.083660, 0.11472, 0.19552, 0.40716, 0.96829, 2.4642", \
-                        "0.085259, 0.097105, 0.12782, 0.20826, 0.42018, 0.98183, 2.4781", \
-                        "0.10571, 0.11739, 0.14762, 0.22745, 0.43905, 1.0010, 2.4977", \
-                        "0.13569, 0.14780, 0.17743, 0.25591, 0.46647, 1.0281, 2.5252", \
-                        "0.17668, 0.19033, 0.22007, 0.29669, 0.50477, 1.0647, 2.5613");
+                    values ("0.067935, 0.080688, 0.11321, 0.19726, 0.41836, 1.0066, 2.5764", \
+                        "0.072192, 0.084847, 0.11736, 0.20164, 0.42293, 1.0113, 2.5811", \
+                        "0.080758, 0.093309, 0.12572, 0.21026, 0.43200, 1.0206, 2.5906", \
+                        "0.094802, 0.10724, 0.13935, 0.22375, 0.44585, 1.0349, 2.6052", \
+                        "0.11608, 0.12831, 0.15994, 0.24390, 0.46594, 1.0554, 2.6260", \
+                        "0.14771, 0.15991, 0.19085, 0.27348, 0.49467, 1.0841, 2.6550", \
+                        "0.19106, 0.20386, 0.23432, 0.31515, 0.53399, 1.1219, 2.6926");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17360, 0.17930, 0.19159, 0.21592, 0.26452, 0.37471, 0.65934", \
-                        "0.17525, 0.18090, 0.19317, 0.21748, 0.26608, 0.37630, 0.66104", \
-                        "0.18512, 0.19076, 0.20298, 0.22729, 0.27588, 0.38610, 0.67074", \
-                        "0.21091, 0.21653, 0.22874, 0.25302, 0.30162, 0.41185, 0.69660", \
-                        "0.25444, 0.26009, 0.27229, 0.29660, 0.34522, 0.45546, 0.74020", \
-                        "0.32188, 0.32754, 0.33982, 0.36422, 0.41307, 0.52381, 0.80866", \
-                        "0.44314, 0.44882, 0.46116, 0.48572, 0.53476, 0.64553, 0.93106");
+                    values ("0.18327, 0.18899, 0.20170, 0.22758, 0.28073, 0.40378, 0.72329", \
+                        "0.18450, 0.19023, 0.20292, 0.22880, 0.28196, 0.40502, 0.72451", \
+                        "0.19379, 0.19950, 0.21217, 0.23802, 0.29118, 0.41424, 0.73372", \
+                        "0.21883, 0.22454, 0.23718, 0.26301, 0.31616, 0.43922, 0.75874", \
+                        "0.26070, 0.26641, 0.27903, 0.30488, 0.35803, 0.48108, 0.80057", \
+                        "0.32578, 0.33149, 0.34421, 0.37020, 0.42369, 0.54744, 0.86741", \
+                        "0.44507, 0.45085, 0.46367, 0.48986, 0.54362, 0.66741, 0.98801");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048607, 0.064102, 0.10563, 0.21665, 0.51336, 1.3064, 3.4240", \
-                        "0.048551, 0.064182, 0.10551, 0.21665, 0.51346, 1.3063, 3.4239", \
-                        "0.048607, 0.064200, 0.10568, 0.21663, 0.51341, 1.3063, 3.4240", \
-                        "0.049353, 0.064637, 0.10590, 0.21653, 0.51328, 1.3064, 3.4240", \
-                        "0.051744, 0.066275, 0.10663, 0.21709, 0.51357, 1.3064, 3.4240", \
-                        "0.059861, 0.072163, 0.10865, 0.21731, 0.51384, 1.3065, 3.4238", \
-                        "0.070553, 0.081487, 0.11406, 0.21778, 0.51419, 1.3067, 3.4239");
+                    values ("0.058715, 0.075070, 0.11909, 0.23661, 0.55077, 1.3897, 3.6301", \
+                        "0.058686, 0.074986, 0.11903, 0.23655, 0.55084, 1.3898, 3.6301", \
+                        "0.058733, 0.075040, 0.11906, 0.23668, 0.55071, 1.3896, 3.6299", \
+                        "0.059379, 0.075656, 0.11933, 0.23677, 0.55076, 1.3898, 3.6301", \
+                        "0.061315, 0.076877, 0.11995, 0.23703, 0.55086, 1.3897, 3.6300", \
+                        "0.067286, 0.081181, 0.12131, 0.23724, 0.55136, 1.3898, 3.6302", \
+                        "0.076015, 0.088266, 0.12500, 0.23771, 0.55139, 1.3902, 3.6302");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024907, 0.028700, 0.037515, 0.057420, 0.10587, 0.23931, 0.61323", \
-                        "0.024893, 0.028710, 0.037529, 0.057460, 0.10588, 0.23932, 0.61327", \
-                        "0.024898, 0.028718, 0.037560, 0.057472, 0.10590, 0.23932, 0.61320", \
-                        "0.024938, 0.028725, 0.037572, 0.057482, 0.10589, 0.23931, 0.61329", \
-                        "0.025061, 0.028828, 0.037663, 0.057541, 0.10590, 0.23933, 0.61327", \
-                        "0.025110, 0.028947, 0.037818, 0.057803, 0.10641, 0.24006, 0.61344", \
-                        "0.025361, 0.029202, 0.038123, 0.058139, 0.10671, 0.24025, 0.61449");
+                    values ("0.028174, 0.032219, 0.041871, 0.064511, 0.12120, 0.27763, 0.71281", \
+                        "0.028158, 0.032206, 0.041874, 0.064491, 0.12122, 0.27761, 0.71255", \
+                        "0.028146, 0.032231, 0.041880, 0.064507, 0.12122, 0.27759, 0.71230", \
+                        "0.028144, 0.032196, 0.041886, 0.064510, 0.12126, 0.27765, 0.71260", \
+                        "0.028245, 0.032279, 0.041947, 0.064524, 0.12120, 0.27780, 0.71280", \
+                        "0.028414, 0.032494, 0.042220, 0.064951, 0.12189, 0.27853, 0.71243", \
+                        "0.028804, 0.032884, 0.042658, 0.065435, 0.12234, 0.27879, 0.71423");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054486, 0.066231, 0.096829, 0.17655, 0.38703, 0.94739, 2.4429", \
-                        "0.058114, 0.069752, 0.10026, 0.18034, 0.39134, 0.95210, 2.4478", \
-                        "0.067340, 0.078763, 0.10897, 0.18889, 0.40031, 0.96157, 2.4576", \
-                        "0.085189, 0.098215, 0.12896, 0.20851, 0.41984, 0.98155, 2.4782", \
-                        "0.11411, 0.13094, 0.16964, 0.25530, 0.46611, 1.0277, 2.5248", \
-                        "0.17374, 0.19494, 0.24422, 0.35095, 0.57743, 1.1373, 2.6333", \
-                        "0.29890, 0.32614, 0.38895, 0.52516, 0.80742, 1.3984, 2.8894");
+                    values ("0.063271, 0.075730, 0.10787, 0.19153, 0.41247, 1.0006, 2.5704", \
+                        "0.066723, 0.079059, 0.11127, 0.19547, 0.41688, 1.0053, 2.5753", \
+                        "0.075686, 0.087796, 0.11975, 0.20394, 0.42589, 1.0149, 2.5851", \
+                        "0.094433, 0.10757, 0.13947, 0.22327, 0.44532, 1.0349, 2.6056", \
+                        "0.12529, 0.14203, 0.18128, 0.26966, 0.49119, 1.0809, 2.6522", \
+                        "0.18853, 0.20928, 0.25850, 0.36724, 0.60189, 1.1898, 2.7604", \
+                        "0.31958, 0.34592, 0.40796, 0.54550, 0.83500, 1.4496, 3.0154");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013607, 0.016071, 0.022247, 0.037780, 0.078080, 0.18482, 0.46933", \
-                        "0.017964, 0.020349, 0.026339, 0.041822, 0.082118, 0.18884, 0.47337", \
-                        "0.023862, 0.027446, 0.035381, 0.051481, 0.091664, 0.19834, 0.48284", \
-                        "0.028562, 0.033964, 0.045940, 0.069894, 0.11415, 0.22051, 0.50482", \
-                        "0.026600, 0.034605, 0.052601, 0.088917, 0.15545, 0.27246, 0.55595", \
-                        "0.0038234, 0.015708, 0.042553, 0.097050, 0.19761, 0.37190, 0.67556", \
-                        "-0.074381, -0.057090, -0.017425, 0.063831, 0.21461, 0.47754, 0.92021");
+                    values ("0.016380, 0.019153, 0.026113, 0.043643, 0.089156, 0.20975, 0.53093", \
+                        "0.020715, 0.023317, 0.030139, 0.047646, 0.093167, 0.21377, 0.53496", \
+                        "0.027878, 0.031527, 0.039703, 0.057248, 0.10269, 0.22325, 0.54440", \
+                        "0.034532, 0.039995, 0.052327, 0.077284, 0.12508, 0.24534, 0.56637", \
+                        "0.035719, 0.043776, 0.062123, 0.099821, 0.16974, 0.29688, 0.61722", \
+                        "0.017826, 0.029640, 0.056814, 0.11298, 0.21836, 0.40266, 0.73574", \
+                        "-0.053214, -0.035982, 0.0040134, 0.087255, 0.24443, 0.52179, 0.99168");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047627, 0.063235, 0.10510, 0.21644, 0.51331, 1.3064, 3.4240", \
-                        "0.047644, 0.063313, 0.10495, 0.21626, 0.51344, 1.3063, 3.4239", \
-                        "0.048046, 0.063416, 0.10508, 0.21647, 0.51333, 1.3063, 3.4240", \
-                        "0.056808, 0.069897, 0.10803, 0.21637, 0.51341, 1.3062, 3.4238", \
-                        "0.079474, 0.093469, 0.12929, 0.22625, 0.51347, 1.3064, 3.4239", \
-                        "0.11525, 0.13161, 0.17402, 0.27464, 0.53493, 1.3065, 3.4241", \
-                        "0.18195, 0.19985, 0.24787, 0.36722, 0.64113, 1.3465, 3.4240");
+                    values ("0.057912, 0.074541, 0.11885, 0.23652, 0.55071, 1.3897, 3.6299", \
+                        "0.057870, 0.074546, 0.11873, 0.23673, 0.55074, 1.3897, 3.6301", \
+                        "0.058034, 0.074549, 0.11878, 0.23668, 0.55084, 1.3897, 3.6300", \
+                        "0.065724, 0.080140, 0.12097, 0.23667, 0.55085, 1.3896, 3.6300", \
+                        "0.089521, 0.10416, 0.14112, 0.24536, 0.55070, 1.3897, 3.6300", \
+                        "0.12726, 0.14431, 0.18767, 0.29267, 0.57025, 1.3898, 3.6302", \
+                        "0.19728, 0.21573, 0.26467, 0.38822, 0.67488, 1.4260, 3.6302");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010619, 0.013562, 0.021119, 0.040896, 0.093779, 0.23521, 0.61310", \
-                        "0.012241, 0.014592, 0.021329, 0.040846, 0.093774, 0.23516, 0.61301", \
-                        "0.018836, 0.021376, 0.027075, 0.043110, 0.093775, 0.23518, 0.61313", \
-                        "0.030200, 0.033958, 0.042341, 0.059229, 0.10034, 0.23524, 0.61297", \
-                        "0.050345, 0.056143, 0.068468, 0.093255, 0.13924, 0.24915, 0.61312", \
-                        "0.088233, 0.096885, 0.11536, 0.15172, 0.21884, 0.33735, 0.63776", \
-                        "0.16169, 0.17489, 0.20349, 0.25764, 0.35544, 0.52857, 0.82784");
+                    values ("0.014064, 0.017429, 0.026186, 0.049355, 0.11134, 0.27676, 0.71762", \
+                        "0.015112, 0.018002, 0.026156, 0.049322, 0.11129, 0.27680, 0.71769", \
+                        "0.021997, 0.024675, 0.031047, 0.050917, 0.11133, 0.27661, 0.71775", \
+                        "0.034698, 0.038474, 0.047217, 0.065710, 0.11637, 0.27675, 0.71762", \
+                        "0.057112, 0.062649, 0.075334, 0.10143, 0.15218, 0.28676, 0.71766", \
+                        "0.098375, 0.10678, 0.12532, 0.16300, 0.23439, 0.36787, 0.73459", \
+                        "0.17750, 0.19070, 0.21866, 0.27368, 0.37606, 0.56280, 0.90706");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012201, 0.013883, 0.018284, 0.029767, 0.060120, 0.14090, 0.35621", \
-                        "0.011979, 0.013652, 0.018037, 0.029604, 0.060021, 0.14086, 0.35620", \
-                        "0.011843, 0.013482, 0.017831, 0.029348, 0.059863, 0.14077, 0.35616", \
-                        "0.011745, 0.013371, 0.017679, 0.029130, 0.059608, 0.14060, 0.35609", \
-                        "0.012105, 0.013654, 0.017846, 0.029145, 0.059465, 0.14041, 0.35597", \
-                        "0.014495, 0.015847, 0.019687, 0.030475, 0.060192, 0.14063, 0.35597", \
-                        "0.021575, 0.022589, 0.025778, 0.035623, 0.064081, 0.14302, 0.35712");
+                    values ("0.013747, 0.015430, 0.019813, 0.031261, 0.061587, 0.14235, 0.35734", \
+                        "0.013515, 0.015186, 0.019586, 0.031107, 0.061507, 0.14231, 0.35733", \
+                        "0.013344, 0.014986, 0.019347, 0.030876, 0.061357, 0.14224, 0.35731", \
+                        "0.013221, 0.014845, 0.019165, 0.030633, 0.061128, 0.14210, 0.35726", \
+                        "0.013532, 0.015085, 0.019286, 0.030606, 0.060958, 0.14191, 0.35718", \
+                        "0.015840, 0.017192, 0.021026, 0.031830, 0.061591, 0.14209, 0.35722", \
+                        "0.022685, 0.023725, 0.026936, 0.036773, 0.065249, 0.14427, 0.35831");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00056813, -0.0010043, -0.0052324, -0.016547, -0.046769, -0.12748, -0.34305", \
-                        "0.00041176, -0.0011483, -0.0053647, -0.016644, -0.046856, -0.12756, -0.34313", \
-                        "0.00026232, -0.0012960, -0.0054809, -0.016744, -0.046929, -0.12759, -0.34323", \
-                        "0.00028323, -0.0013019, -0.0055038, -0.016767, -0.046944, -0.12764, -0.34319", \
-                        "0.0010419, -0.00063110, -0.0050025, -0.016463, -0.046779, -0.12755, -0.34315", \
-                        "0.0038252, 0.0020179, -0.0026883, -0.014726, -0.045709, -0.12697, -0.34287", \
-                        "0.011439, 0.0094430, 0.0043023, -0.0086888, -0.041267, -0.12429, -0.34145");
+                    values ("0.00054427, -0.0010352, -0.0052619, -0.016571, -0.046791, -0.12751, -0.34308", \
+                        "0.00039479, -0.0011729, -0.0053814, -0.016670, -0.046878, -0.12759, -0.34316", \
+                        "0.00024432, -0.0013149, -0.0055025, -0.016761, -0.046944, -0.12764, -0.34320", \
+                        "0.00024101, -0.0013369, -0.0055433, -0.016804, -0.046976, -0.12767, -0.34322", \
+                        "0.00090739, -0.00075426, -0.0051080, -0.016540, -0.046834, -0.12759, -0.34319", \
+                        "0.0034793, 0.0016878, -0.0029775, -0.014956, -0.045862, -0.12707, -0.34292", \
+                        "0.010672, 0.0087032, 0.0036106, -0.0092912, -0.041738, -0.12459, -0.34160");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_027C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054486, 0.066231, 0.096829, 0.17655, 0.38703, 0.94739, 2.4429", \
-                        "0.058114, 0.069752, 0.10026, 0.18034, 0.39134, 0.95210, 2.4478", \
-                        "0.067340, 0.078763, 0.10897, 0.18889, 0.40031, 0.96157, 2.4576", \
-                        "0.085189, 0.098215, 0.12896, 0.20851, 0.41984, 0.98155, 2.4782", \
-                        "0.11411, 0.13094, 0.16964, 0.25530, 0.46611, 1.0277, 2.5248", \
-                        "0.17374, 0.19494, 0.24422, 0.35095, 0.57743, 1.1373, 2.6333", \
-                        "0.29890, 0.32614, 0.38895, 0.52516, 0.80742, 1.3984, 2.8894");
+                    values ("0.063271, 0.075730, 0.10787, 0.19153, 0.41247, 1.0006, 2.5704", \
+                        "0.066723, 0.079059, 0.11127, 0.19547, 0.41688, 1.0053, 2.5753", \
+                        "0.075686, 0.087796, 0.11975, 0.20394, 0.42589, 1.0149, 2.5851", \
+                        "0.094433, 0.10757, 0.13947, 0.22327, 0.44532, 1.0349, 2.6056", \
+                        "0.12529, 0.14203, 0.18128, 0.26966, 0.49119, 1.0809, 2.6522", \
+                        "0.18853, 0.20928, 0.25850, 0.36724, 0.60189, 1.1898, 2.7604", \
+                        "0.31958, 0.34592, 0.40796, 0.54550, 0.83500, 1.4496, 3.0154");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013607, 0.016071, 0.022247, 0.037780, 0.078080, 0.18482, 0.46933", \
-                        "0.017964, 0.020349, 0.026339, 0.041822, 0.082118, 0.18884, 0.47337", \
-                        "0.023862, 0.027446, 0.035381, 0.051481, 0.091664, 0.19834, 0.48284", \
-                        "0.028562, 0.033964, 0.045940, 0.069894, 0.11415, 0.22051, 0.50482", \
-                        "0.026600, 0.034605, 0.052601, 0.088917, 0.15545, 0.27246, 0.55595", \
-                        "0.0038234, 0.015708, 0.042553, 0.097050, 0.19761, 0.37190, 0.67556", \
-                        "-0.074381, -0.057090, -0.017425, 0.063831, 0.21461, 0.47754, 0.92021");
+                    values ("0.016380, 0.019153, 0.026113, 0.043643, 0.089156, 0.20975, 0.53093", \
+                        "0.020715, 0.023317, 0.030139, 0.047646, 0.093167, 0.21377, 0.53496", \
+                        "0.027878, 0.031527, 0.039703, 0.057248, 0.10269, 0.22325, 0.54440", \
+                        "0.034532, 0.039995, 0.052327, 0.077284, 0.12508, 0.24534, 0.56637", \
+                        "0.035719, 0.043776, 0.062123, 0.099821, 0.16974, 0.29688, 0.61722", \
+                        "0.017826, 0.029640, 0.056814, 0.11298, 0.21836, 0.40266, 0.73574", \
+                        "-0.053214, -0.035982, 0.0040134, 0.087255, 0.24443, 0.52179, 0.99168");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047627, 0.063235, 0.10510, 0.21644, 0.51331, 1.3064, 3.4240", \
-                        "0.047644, 0.063313, 0.10495, 0.21626, 0.51344, 1.3063, 3.4239", \
-                        "0.048046, 0.063416, 0.10508, 0.21647, 0.51333, 1.3063, 3.4240", \
-                        "0.056808, 0.069897, 0.10803, 0.21637, 0.51341, 1.3062, 3.4238", \
-                        "0.079474, 0.093469, 0.12929, 0.22625, 0.51347, 1.3064, 3.4239", \
-                        "0.11525, 0.13161, 0.17402, 0.27464, 0.53493, 1.3065, 3.4241", \
-                        "0.18195, 0.19985, 0.24787, 0.36722, 0.64113, 1.3465, 3.4240");
+                    values ("0.057912, 0.074541, 0.11885, 0.23652, 0.55071, 1.3897, 3.6299", \
+                        "0.057870, 0.074546, 0.11873, 0.23673, 0.55074, 1.3897, 3.6301", \
+                        "0.058034, 0.074549, 0.11878, 0.23668, 0.55084, 1.3897, 3.6300", \
+                        "0.065724, 0.080140, 0.12097, 0.23667, 0.55085, 1.3896, 3.6300", \
+                        "0.089521, 0.10416, 0.14112, 0.24536, 0.55070, 1.3897, 3.6300", \
+                        "0.12726, 0.14431, 0.18767, 0.29267, 0.57025, 1.3898, 3.6302", \
+                        "0.19728, 0.21573, 0.26467, 0.38822, 0.67488, 1.4260, 3.6302");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010619, 0.013562, 0.021119, 0.040896, 0.093779, 0.23521, 0.61310", \
-                        "0.012241, 0.014592, 0.021329, 0.040846, 0.093774, 0.23516, 0.61301", \
-                        "0.018836, 0.021376, 0.027075, 0.043110, 0.093775, 0.23518, 0.61313", \
-                        "0.030200, 0.033958, 0.042341, 0.059229, 0.10034, 0.23524, 0.61297", \
-                        "0.050345, 0.056143, 0.068468, 0.093255, 0.13924, 0.24915, 0.61312", \
-                        "0.088233, 0.096885, 0.11536, 0.15172, 0.21884, 0.33735, 0.63776", \
-                        "0.16169, 0.17489, 0.20349, 0.25764, 0.35544, 0.52857, 0.82784");
+                    values ("0.014064, 0.017429, 0.026186, 0.049355, 0.11134, 0.27676, 0.71762", \
+                        "0.015112, 0.018002, 0.026156, 0.049322, 0.11129, 0.27680, 0.71769", \
+                        "0.021997, 0.024675, 0.031047, 0.050917, 0.11133, 0.27661, 0.71775", \
+                        "0.034698, 0.038474, 0.047217, 0.065710, 0.11637, 0.27675, 0.71762", \
+                        "0.057112, 0.062649, 0.075334, 0.10143, 0.15218, 0.28676, 0.71766", \
+                        "0.098375, 0.10678, 0.12532, 0.16300, 0.23439, 0.36787, 0.73459", \
+                        "0.17750, 0.19070, 0.21866, 0.27368, 0.37606, 0.56280, 0.90706");
                 }
             }
         }

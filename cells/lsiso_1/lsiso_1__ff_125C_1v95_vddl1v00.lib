@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v00") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0047803;
-            rise_capacitance : 0.0047733;
-            fall_capacitance : 0.0047873;
+            capacitance : 0.0048116;
+            rise_capacitance : 0.0048129;
+            fall_capacitance : 0.0048104;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v00") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0023318;
-            rise_capacitance : 0.0023291;
-            fall_capacitance : 0.0023345;
+            capacitance : 0.0024450;
+            rise_capacitance : 0.0024432;
+            fall_capacitance : 0.0024469;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.078149;
+            max_capacitance : 0.071809;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15133, 0.16535, 0.19619, 0.27072, 0.47106, 1.0069, 2.4362", \
-                        "0.15843, 0.17241, 0.20326, 0.27778, 0.47810, 1.0139, 2.4434", \
-                        "0.17561, 0.18969, 0.22050, 0.29499, 0.49533, 1.0311, 2.4606", \
-                        "0.21839, 0.23240, 0.26316, 0.33749, 0.53758, 1.0734, 2.5030", \
-                        "0.32544, 0.33926, 0.36966, 0.44354, 0.64273, 1.1782, 2.6079", \
-                        "0.58528, 0.59828, 0.62750, 0.70003, 0.89695, 1.4300, 2.8586", \
-                        "1.1557, 1.1688, 1.1982, 1.2695, 1.4638, 1.9928, 3.4179");
+                    values ("0.16228, 0.17539, 0.20592, 0.28401, 0.49383, 1.0548, 2.5517", \
+                        "0.16961, 0.18275, 0.21324, 0.29133, 0.50121, 1.0621, 2.5590", \
+                        "0.18697, 0.20007, 0.23057, 0.30861, 0.51850, 1.0794, 2.5764", \
+                        "0.22927, 0.24235, 0.27279, 0.35072, 0.56042, 1.1215, 2.6185", \
+                        "0.33402, 0.34699, 0.37723, 0.45470, 0.66374, 1.2245, 2.7217", \
+                        "0.58813, 0.60052, 0.62995, 0.70609, 0.91288, 1.4716, 2.9680", \
+                        "1.1470, 1.1595, 1.1889, 1.2636, 1.4673, 2.0215, 3.5147");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.43990, 0.44578, 0.45879, 0.48545, 0.53983, 0.66496, 0.99039", \
-                        "0.44396, 0.44985, 0.46288, 0.48954, 0.54402, 0.66905, 0.99445", \
-                        "0.45542, 0.46133, 0.47436, 0.50102, 0.55550, 0.68055, 1.0059", \
-                        "0.48649, 0.49238, 0.50540, 0.53203, 0.58639, 0.71152, 1.0369", \
-                        "0.56568, 0.57155, 0.58458, 0.61122, 0.66561, 0.79065, 1.1159", \
-                        "0.75426, 0.76018, 0.77318, 0.79979, 0.85420, 0.97924, 1.3044", \
-                        "1.1079, 1.1138, 1.1268, 1.1535, 1.2081, 1.3334, 1.6585");
+                    values ("0.42660, 0.43254, 0.44595, 0.47410, 0.53295, 0.67076, 1.0306", \
+                        "0.43072, 0.43667, 0.45010, 0.47824, 0.53710, 0.67492, 1.0346", \
+                        "0.44219, 0.44813, 0.46156, 0.48972, 0.54862, 0.68641, 1.0462", \
+                        "0.47327, 0.47918, 0.49260, 0.52071, 0.57960, 0.71738, 1.0772", \
+                        "0.55203, 0.55793, 0.57135, 0.59948, 0.65830, 0.79598, 1.1557", \
+                        "0.73811, 0.74400, 0.75742, 0.78552, 0.84439, 0.98214, 1.3418", \
+                        "1.0744, 1.0803, 1.0937, 1.1220, 1.1810, 1.3189, 1.6787");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071544, 0.083789, 0.11577, 0.21280, 0.49682, 1.2614, 3.3028", \
-                        "0.071517, 0.083719, 0.11579, 0.21289, 0.49694, 1.2614, 3.3029", \
-                        "0.071498, 0.083680, 0.11576, 0.21280, 0.49699, 1.2614, 3.3029", \
-                        "0.071482, 0.083604, 0.11588, 0.21279, 0.49692, 1.2614, 3.3029", \
-                        "0.070720, 0.082940, 0.11519, 0.21261, 0.49695, 1.2613, 3.3029", \
-                        "0.068003, 0.080354, 0.11346, 0.21265, 0.49690, 1.2614, 3.3030", \
-                        "0.071719, 0.083804, 0.11605, 0.21303, 0.49690, 1.2616, 3.3029");
+                    values ("0.077160, 0.089912, 0.12560, 0.23146, 0.53311, 1.3420, 3.5024", \
+                        "0.077096, 0.090001, 0.12559, 0.23145, 0.53306, 1.3419, 3.5024", \
+                        "0.077199, 0.089993, 0.12545, 0.23125, 0.53307, 1.3421, 3.5023", \
+                        "0.077122, 0.089949, 0.12528, 0.23133, 0.53314, 1.3420, 3.5025", \
+                        "0.076497, 0.089381, 0.12498, 0.23152, 0.53307, 1.3419, 3.5025", \
+                        "0.074222, 0.087465, 0.12422, 0.23125, 0.53325, 1.3420, 3.5025", \
+                        "0.078386, 0.091010, 0.12652, 0.23197, 0.53344, 1.3419, 3.5026");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027621, 0.031692, 0.041393, 0.064022, 0.12038, 0.27698, 0.71374", \
-                        "0.027621, 0.031693, 0.041408, 0.064031, 0.12044, 0.27688, 0.71379", \
-                        "0.027631, 0.031707, 0.041433, 0.064063, 0.12044, 0.27703, 0.71384", \
-                        "0.027642, 0.031719, 0.041446, 0.064056, 0.12045, 0.27699, 0.71384", \
-                        "0.027655, 0.031725, 0.041456, 0.064069, 0.12046, 0.27703, 0.71387", \
-                        "0.027667, 0.031768, 0.041467, 0.064081, 0.12046, 0.27703, 0.71403", \
-                        "0.028009, 0.032117, 0.041778, 0.064384, 0.12068, 0.27712, 0.71406");
+                    values ("0.030741, 0.035109, 0.045777, 0.071458, 0.13670, 0.31739, 0.81769", \
+                        "0.030749, 0.035107, 0.045796, 0.071458, 0.13677, 0.31736, 0.81773", \
+                        "0.030739, 0.035117, 0.045805, 0.071473, 0.13671, 0.31735, 0.81773", \
+                        "0.030760, 0.035094, 0.045809, 0.071483, 0.13672, 0.31733, 0.81794", \
+                        "0.030760, 0.035126, 0.045811, 0.071477, 0.13681, 0.31737, 0.81764", \
+                        "0.030782, 0.035133, 0.045817, 0.071499, 0.13670, 0.31729, 0.81746", \
+                        "0.031042, 0.035415, 0.046077, 0.071703, 0.13689, 0.31747, 0.81773");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043293, 0.044716, 0.048701, 0.059808, 0.090098, 0.17097, 0.38640", \
-                        "0.043242, 0.044651, 0.048633, 0.059752, 0.090025, 0.17091, 0.38636", \
-                        "0.043379, 0.044797, 0.048778, 0.059890, 0.090156, 0.17103, 0.38648", \
-                        "0.044544, 0.045948, 0.049931, 0.061007, 0.091247, 0.17212, 0.38759", \
-                        "0.049435, 0.050845, 0.054796, 0.065846, 0.095933, 0.17677, 0.39226", \
-                        "0.064403, 0.065808, 0.069728, 0.080565, 0.11030, 0.19075, 0.40612", \
-                        "0.095631, 0.097007, 0.10086, 0.11152, 0.14082, 0.22064, 0.43552");
+                    values ("0.039754, 0.041204, 0.045236, 0.056375, 0.086610, 0.16741, 0.38253", \
+                        "0.039712, 0.041165, 0.045194, 0.056333, 0.086570, 0.16737, 0.38249", \
+                        "0.039852, 0.041299, 0.045330, 0.056461, 0.086700, 0.16750, 0.38263", \
+                        "0.040885, 0.042329, 0.046349, 0.057458, 0.087676, 0.16849, 0.38363", \
+                        "0.045096, 0.046548, 0.050568, 0.061618, 0.091729, 0.17252, 0.38769", \
+                        "0.058252, 0.059696, 0.063642, 0.074509, 0.10427, 0.18478, 0.39986", \
+                        "0.086087, 0.087476, 0.091350, 0.10201, 0.13129, 0.21110, 0.42580");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059342, 0.057674, 0.053394, 0.042198, 0.012130, -0.068507, -0.28408", \
-                        "0.058921, 0.057251, 0.052973, 0.041775, 0.011736, -0.068940, -0.28449", \
-                        "0.058274, 0.056623, 0.052349, 0.041132, 0.011079, -0.069588, -0.28516", \
-                        "0.057556, 0.055897, 0.051589, 0.040387, 0.010335, -0.070328, -0.28589", \
-                        "0.056949, 0.055260, 0.050975, 0.039762, 0.0097099, -0.070923, -0.28651", \
-                        "0.058388, 0.056717, 0.052418, 0.041209, 0.011168, -0.069464, -0.28503", \
-                        "0.065965, 0.064282, 0.059962, 0.048733, 0.018688, -0.061851, -0.27738");
+                    values ("0.052760, 0.051123, 0.046871, 0.035657, 0.0055458, -0.075131, -0.29073", \
+                        "0.052372, 0.050740, 0.046497, 0.035270, 0.0051668, -0.075517, -0.29110", \
+                        "0.051796, 0.050155, 0.045905, 0.034678, 0.0045908, -0.076091, -0.29167", \
+                        "0.051137, 0.049486, 0.045239, 0.034009, 0.0039181, -0.076767, -0.29234", \
+                        "0.050542, 0.048906, 0.044651, 0.033438, 0.0033377, -0.077342, -0.29292", \
+                        "0.052203, 0.050557, 0.046308, 0.035080, 0.0049881, -0.075675, -0.29125", \
+                        "0.058784, 0.057123, 0.052854, 0.041618, 0.011558, -0.069070, -0.28462");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15133, 0.16535, 0.19619, 0.27072, 0.47106, 1.0069, 2.4362", \
-                        "0.15843, 0.17241, 0.20326, 0.27778, 0.47810, 1.0139, 2.4434", \
-                        "0.17561, 0.18969, 0.22050, 0.29499, 0.49533, 1.0311, 2.4606", \
-                        "0.21839, 0.23240, 0.26316, 0.33749, 0.53758, 1.0734, 2.5030", \
-                        "0.32544, 0.33926, 0.36966, 0.44354, 0.64273, 1.1782, 2.6079", \
-                        "0.58528, 0.59828, 0.62750, 0.70003, 0.89695, 1.4300, 2.8586", \
-                        "1.1557, 1.1688, 1.1982, 1.2695, 1.4638, 1.9928, 3.4179");
+                    values ("0.16228, 0.17539, 0.20592, 0.28401, 0.49383, 1.0548, 2.5517", \
+                        "0.16961, 0.18275, 0.21324, 0.29133, 0.50121, 1.0621, 2.5590", \
+                        "0.18697, 0.20007, 0.23057, 0.30861, 0.51850, 1.0794, 2.5764", \
+                        "0.22927, 0.24235, 0.27279, 0.35072, 0.56042, 1.1215, 2.6185", \
+                        "0.33402, 0.34699, 0.37723, 0.45470, 0.66374, 1.2245, 2.7217", \
+                        "0.58813, 0.60052, 0.62995, 0.70609, 0.91288, 1.4716, 2.9680", \
+                        "1.1470, 1.1595, 1.1889, 1.2636, 1.4673, 2.0215, 3.5147");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.43990, 0.44578, 0.45879, 0.48545, 0.53983, 0.66496, 0.99039", \
-                        "0.44396, 0.44985, 0.46288, 0.48954, 0.54402, 0.66905, 0.99445", \
-                        "0.45542, 0.46133, 0.47436, 0.50102, 0.55550, 0.68055, 1.0059", \
-                        "0.48649, 0.49238, 0.50540, 0.53203, 0.58639, 0.71152, 1.0369", \
-                        "0.56568, 0.57155, 0.58458, 0.61122, 0.66561, 0.79065, 1.1159", \
-                        "0.75426, 0.76018, 0.77318, 0.79979, 0.85420, 0.97924, 1.3044", \
-                        "1.1079, 1.1138, 1.1268, 1.1535, 1.2081, 1.3334, 1.6585");
+                    values ("0.42660, 0.43254, 0.44595, 0.47410, 0.53295, 0.67076, 1.0306", \
+                        "0.43072, 0.43667, 0.45010, 0.47824, 0.53710, 0.67492, 1.0346", \
+                        "0.44219, 0.44813, 0.46156, 0.48972, 0.54862, 0.68641, 1.0462", \
+                        "0.47327, 0.47918, 0.49260, 0.52071, 0.57960, 0.71738, 1.0772", \
+                        "0.55203, 0.55793, 0.57135, 0.59948, 0.65830, 0.79598, 1.1557", \
+                        "0.73811, 0.74400, 0.75742, 0.78552, 0.84439, 0.98214, 1.3418", \
+                        "1.0744, 1.0803, 1.0937, 1.1220, 1.1810, 1.3189, 1.6787");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071544, 0.083789, 0.11577, 0.21280, 0.49682, 1.2614, 3.3028", \
-                        "0.071517, 0.083719, 0.11579, 0.21289, 0.49694, 1.2614, 3.3029", \
-                        "0.071498, 0.083680, 0.11576, 0.21280, 0.49699, 1.2614, 3.3029", \
-                        "0.071482, 0.083604, 0.11588, 0.21279, 0.49692, 1.2614, 3.3029", \
-                        "0.070720, 0.082940, 0.11519, 0.21261, 0.49695, 1.2613, 3.3029", \
-                        "0.068003, 0.080354, 0.11346, 0.21265, 0.49690, 1.2614, 3.3030", \
-                        "0.071719, 0.083804, 0.11605, 0.21303, 0.49690, 1.2616, 3.3029");
+                    values ("0.077160, 0.089912, 0.12560, 0.23146, 0.53311, 1.3420, 3.5024", \
+                        "0.077096, 0.090001, 0.12559, 0.23145, 0.53306, 1.3419, 3.5024", \
+                        "0.077199, 0.089993, 0.12545, 0.23125, 0.53307, 1.3421, 3.5023", \
+                        "0.077122, 0.089949, 0.12528, 0.23133, 0.53314, 1.3420, 3.5025", \
+                        "0.076497, 0.089381, 0.12498, 0.23152, 0.53307, 1.3419, 3.5025", \
+                        "0.074222, 0.087465, 0.12422, 0.23125, 0.53325, 1.3420, 3.5025", \
+                        "0.078386, 0.091010, 0.12652, 0.23197, 0.53344, 1.3419, 3.5026");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027621, 0.031692, 0.041393, 0.064022, 0.12038, 0.27698, 0.71374", \
-                        "0.027621, 0.031693, 0.041408, 0.064031, 0.12044, 0.27688, 0.71379", \
-                        "0.027631, 0.031707, 0.041433, 0.064063, 0.12044, 0.27703, 0.71384", \
-                        "0.027642, 0.031719, 0.041446, 0.064056, 0.12045, 0.27699, 0.71384", \
-                        "0.027655, 0.031725, 0.041456, 0.064069, 0.12046, 0.27703, 0.71387", \
-                        "0.027667, 0.031768, 0.041467, 0.064081, 0.12046, 0.27703, 0.71403", \
-                        "0.028009, 0.032117, 0.041778, 0.064384, 0.12068, 0.27712, 0.71406");
+                    values ("0.030741, 0.035109, 0.045777, 0.071458, 0.13670, 0.31739, 0.81769", \
+                        "0.030749, 0.035107, 0.045796, 0.071458, 0.13677, 0.31736, 0.81773", \
+                        "0.030739, 0.035117, 0.045805, 0.071473, 0.13671, 0.31735, 0.81773", \
+                        "0.030760, 0.035094, 0.045809, 0.071483, 0.13672, 0.31733, 0.81794", \
+                        "0.030760, 0.035126, 0.045811, 0.071477, 0.13681, 0.31737, 0.81764", \
+                        "0.030782, 0.035133, 0.045817, 0.071499, 0.13670, 0.31729, 0.81746", \
+                        "0.031042, 0.035415, 0.046077, 0.071703, 0.13689, 0.31747, 0.81773");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054740, 0.066089, 0.095351, 0.17153, 0.37261, 0.90799, 2.3369", \
-                        "0.057218, 0.068442, 0.097812, 0.17441, 0.37594, 0.91164, 2.3408", \
-                        "0.063423, 0.074544, 0.10364, 0.18025, 0.38228, 0.91853, 2.3478", \
-                        "0.074661, 0.087623, 0.11814, 0.19414, 0.39604, 0.93270, 2.3625", \
-                        "0.097631, 0.11275, 0.14895, 0.23172, 0.43141, 0.96662, 2.3962", \
-                        "0.14987, 0.16817, 0.21116, 0.30835, 0.52442, 1.0530, 2.4775", \
-                        "0.25567, 0.27938, 0.33420, 0.45327, 0.70986, 1.2722, 2.6802");
+                    values ("0.063127, 0.075035, 0.10574, 0.18553, 0.39612, 0.95693, 2.4537", \
+                        "0.065406, 0.077298, 0.10822, 0.18849, 0.39958, 0.96058, 2.4574", \
+                        "0.071398, 0.083129, 0.11384, 0.19428, 0.40595, 0.96744, 2.4645", \
+                        "0.083562, 0.096782, 0.12789, 0.20776, 0.41944, 0.98153, 2.4791", \
+                        "0.10792, 0.12301, 0.15974, 0.24492, 0.45419, 1.0151, 2.5125", \
+                        "0.16332, 0.18118, 0.22403, 0.32293, 0.54622, 1.1002, 2.5929", \
+                        "0.27383, 0.29680, 0.35092, 0.47089, 0.73375, 1.3166, 2.7929");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015503, 0.018321, 0.025349, 0.043067, 0.089124, 0.21119, 0.53661", \
-                        "0.019621, 0.022261, 0.029165, 0.046865, 0.092943, 0.21500, 0.54044", \
-                        "0.025832, 0.029636, 0.038127, 0.056019, 0.10199, 0.22399, 0.54939", \
-                        "0.031068, 0.036668, 0.049249, 0.074731, 0.12339, 0.24504, 0.57015", \
-                        "0.030558, 0.038767, 0.057325, 0.095099, 0.16558, 0.29452, 0.61877", \
-                        "0.012041, 0.023794, 0.050828, 0.10666, 0.21107, 0.39553, 0.73294", \
-                        "-0.053618, -0.037131, 0.0012758, 0.082219, 0.23627, 0.50914, 0.97879");
+                    values ("0.018450, 0.021553, 0.029351, 0.049067, 0.10032, 0.23608, 0.59749", \
+                        "0.022419, 0.025398, 0.033114, 0.052830, 0.10411, 0.23985, 0.60129", \
+                        "0.029819, 0.033695, 0.042407, 0.061936, 0.11312, 0.24885, 0.61014", \
+                        "0.036984, 0.042628, 0.055481, 0.081901, 0.13441, 0.26982, 0.63106", \
+                        "0.039568, 0.047761, 0.066570, 0.10557, 0.17920, 0.31892, 0.67945", \
+                        "0.025701, 0.037443, 0.064753, 0.12207, 0.23058, 0.42462, 0.79259", \
+                        "-0.033058, -0.016582, 0.022160, 0.10497, 0.26472, 0.55063, 1.0463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047824, 0.062929, 0.10321, 0.21063, 0.49691, 1.2614, 3.3029", \
-                        "0.047801, 0.062873, 0.10313, 0.21057, 0.49684, 1.2613, 3.3029", \
-                        "0.048745, 0.063330, 0.10319, 0.21034, 0.49680, 1.2614, 3.3029", \
-                        "0.061048, 0.072963, 0.10838, 0.21076, 0.49673, 1.2614, 3.3029", \
-                        "0.082946, 0.096840, 0.13287, 0.22528, 0.49793, 1.2613, 3.3028", \
-                        "0.12116, 0.13627, 0.17517, 0.27554, 0.52767, 1.2624, 3.3029", \
-                        "0.20236, 0.21805, 0.25945, 0.36770, 0.63818, 1.3206, 3.3031");
+                    values ("0.057929, 0.073795, 0.11659, 0.23016, 0.53307, 1.3420, 3.5024", \
+                        "0.057875, 0.073758, 0.11634, 0.23018, 0.53307, 1.3421, 3.5024", \
+                        "0.058401, 0.074123, 0.11651, 0.23015, 0.53310, 1.3421, 3.5025", \
+                        "0.069641, 0.082703, 0.12086, 0.23022, 0.53308, 1.3420, 3.5022", \
+                        "0.093044, 0.10769, 0.14496, 0.24343, 0.53356, 1.3421, 3.5025", \
+                        "0.13392, 0.14912, 0.18920, 0.29390, 0.56194, 1.3425, 3.5025", \
+                        "0.21879, 0.23422, 0.27709, 0.38868, 0.67224, 1.3972, 3.5025");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013122, 0.016542, 0.025356, 0.048465, 0.11018, 0.27507, 0.71539", \
-                        "0.014403, 0.017272, 0.025397, 0.048459, 0.11021, 0.27502, 0.71544", \
-                        "0.021469, 0.024247, 0.030643, 0.050187, 0.11020, 0.27504, 0.71539", \
-                        "0.034370, 0.038243, 0.047018, 0.065567, 0.11547, 0.27505, 0.71549", \
-                        "0.058466, 0.064062, 0.076535, 0.10215, 0.15255, 0.28627, 0.71566", \
-                        "0.10513, 0.11363, 0.13205, 0.16843, 0.23762, 0.36862, 0.73431", \
-                        "0.19947, 0.21285, 0.24080, 0.29461, 0.39185, 0.57086, 0.91048");
+                    values ("0.017049, 0.020911, 0.030960, 0.057648, 0.12881, 0.31863, 0.82461", \
+                        "0.017811, 0.021227, 0.030868, 0.057685, 0.12881, 0.31860, 0.82463", \
+                        "0.024937, 0.027763, 0.035338, 0.058777, 0.12885, 0.31874, 0.82463", \
+                        "0.038936, 0.042911, 0.052144, 0.072664, 0.13277, 0.31855, 0.82459", \
+                        "0.065053, 0.070656, 0.083234, 0.11036, 0.16662, 0.32676, 0.82479", \
+                        "0.11545, 0.12380, 0.14198, 0.17936, 0.25348, 0.40220, 0.83737", \
+                        "0.21589, 0.22845, 0.25642, 0.31093, 0.41206, 0.60576, 0.99793");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012951, 0.014635, 0.019031, 0.030502, 0.060842, 0.14162, 0.35699", \
-                        "0.012715, 0.014389, 0.018805, 0.030300, 0.060737, 0.14158, 0.35698", \
-                        "0.012527, 0.014177, 0.018549, 0.030092, 0.060574, 0.14147, 0.35689", \
-                        "0.012647, 0.014240, 0.018501, 0.029914, 0.060384, 0.14137, 0.35686", \
-                        "0.014466, 0.015879, 0.019815, 0.030753, 0.060706, 0.14140, 0.35688", \
-                        "0.020452, 0.021599, 0.025011, 0.035064, 0.063708, 0.14300, 0.35758", \
-                        "0.035867, 0.036631, 0.039175, 0.047722, 0.074257, 0.15060, 0.36192");
+                    values ("0.014493, 0.016173, 0.020549, 0.031987, 0.062305, 0.14307, 0.35817", \
+                        "0.014245, 0.015923, 0.020330, 0.031843, 0.062234, 0.14303, 0.35816", \
+                        "0.014030, 0.015684, 0.020065, 0.031609, 0.062093, 0.14297, 0.35814", \
+                        "0.014091, 0.015685, 0.019964, 0.031405, 0.061892, 0.14285, 0.35810", \
+                        "0.015808, 0.017221, 0.021165, 0.032130, 0.062147, 0.14288, 0.35812", \
+                        "0.021613, 0.022760, 0.026166, 0.036209, 0.064899, 0.14432, 0.35879", \
+                        "0.036429, 0.037249, 0.039848, 0.048417, 0.074940, 0.15136, 0.36279");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00063672, -0.00094709, -0.0051109, -0.016476, -0.046703, -0.12734, -0.34299", \
-                        "0.00047610, -0.0010789, -0.0052903, -0.016574, -0.046778, -0.12759, -0.34303", \
-                        "0.00041667, -0.0011544, -0.0053496, -0.016632, -0.046811, -0.12755, -0.34313", \
-                        "0.00086411, -0.00077885, -0.0050822, -0.016465, -0.046740, -0.12749, -0.34303", \
-                        "0.0029623, 0.0011762, -0.0034408, -0.015287, -0.046030, -0.12712, -0.34290", \
-                        "0.0091705, 0.0071889, 0.0021081, -0.010702, -0.042846, -0.12527, -0.34195", \
-                        "0.024957, 0.022751, 0.017085, 0.0029405, -0.031762, -0.11780, -0.33775");
+                    values ("0.00061979, -0.00095716, -0.0051811, -0.016486, -0.046703, -0.12742, -0.34298", \
+                        "0.00046604, -0.0011008, -0.0053076, -0.016593, -0.046795, -0.12750, -0.34305", \
+                        "0.00039643, -0.0011777, -0.0053823, -0.016657, -0.046848, -0.12755, -0.34310", \
+                        "0.00077614, -0.00085472, -0.0051488, -0.016517, -0.046777, -0.12752, -0.34310", \
+                        "0.0026817, 0.00091678, -0.0036620, -0.015456, -0.046138, -0.12718, -0.34293", \
+                        "0.0084987, 0.0065442, 0.0015187, -0.011199, -0.043209, -0.12548, -0.34205", \
+                        "0.023534, 0.021360, 0.015751, 0.0017168, -0.032802, -0.11856, -0.33816");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054740, 0.066089, 0.095351, 0.17153, 0.37261, 0.90799, 2.3369", \
-                        "0.057218, 0.068442, 0.097812, 0.17441, 0.37594, 0.91164, 2.3408", \
-                        "0.063423, 0.074544, 0.10364, 0.18025, 0.38228, 0.91853, 2.3478", \
-                        "0.074661, 0.087623, 0.11814, 0.19414, 0.39604, 0.93270, 2.3625", \
-                        "0.097631, 0.11275, 0.14895, 0.23172, 0.43141, 0.96662, 2.3962", \
-                        "0.14987, 0.16817, 0.21116, 0.30835, 0.52442, 1.0530, 2.4775", \
-                        "0.25567, 0.27938, 0.33420, 0.45327, 0.70986, 1.2722, 2.6802");
+                    values ("0.063127, 0.075035, 0.10574, 0.18553, 0.39612, 0.95693, 2.4537", \
+                        "0.065406, 0.077298, 0.10822, 0.18849, 0.39958, 0.96058, 2.4574", \
+                        "0.071398, 0.083129, 0.11384, 0.19428, 0.40595, 0.96744, 2.4645", \
+                        "0.083562, 0.096782, 0.12789, 0.20776, 0.41944, 0.98153, 2.4791", \
+                        "0.10792, 0.12301, 0.15974, 0.24492, 0.45419, 1.0151, 2.5125", \
+                        "0.16332, 0.18118, 0.22403, 0.32293, 0.54622, 1.1002, 2.5929", \
+                        "0.27383, 0.29680, 0.35092, 0.47089, 0.73375, 1.3166, 2.7929");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015503, 0.018321, 0.025349, 0.043067, 0.089124, 0.21119, 0.53661", \
-                        "0.019621, 0.022261, 0.029165, 0.046865, 0.092943, 0.21500, 0.54044", \
-                        "0.025832, 0.029636, 0.038127, 0.056019, 0.10199, 0.22399, 0.54939", \
-                        "0.031068, 0.036668, 0.049249, 0.074731, 0.12339, 0.24504, 0.57015", \
-                        "0.030558, 0.038767, 0.057325, 0.095099, 0.16558, 0.29452, 0.61877", \
-                        "0.012041, 0.023794, 0.050828, 0.10666, 0.21107, 0.39553, 0.73294", \
-                        "-0.053618, -0.037131, 0.0012758, 0.082219, 0.23627, 0.50914, 0.97879");
+                    values ("0.018450, 0.021553, 0.029351, 0.049067, 0.10032, 0.23608, 0.59749", \
+                        "0.022419, 0.025398, 0.033114, 0.052830, 0.10411, 0.23985, 0.60129", \
+                        "0.029819, 0.033695, 0.042407, 0.061936, 0.11312, 0.24885, 0.61014", \
+                        "0.036984, 0.042628, 0.055481, 0.081901, 0.13441, 0.26982, 0.63106", \
+                        "0.039568, 0.047761, 0.066570, 0.10557, 0.17920, 0.31892, 0.67945", \
+                        "0.025701, 0.037443, 0.064753, 0.12207, 0.23058, 0.42462, 0.79259", \
+                        "-0.033058, -0.016582, 0.022160, 0.10497, 0.26472, 0.55063, 1.0463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047824, 0.062929, 0.10321, 0.21063, 0.49691, 1.2614, 3.3029", \
-                        "0.047801, 0.062873, 0.10313, 0.21057, 0.49684, 1.2613, 3.3029", \
-                        "0.048745, 0.063330, 0.10319, 0.21034, 0.49680, 1.2614, 3.3029", \
-                        "0.061048, 0.072963, 0.10838, 0.21076, 0.49673, 1.2614, 3.3029", \
-                        "0.082946, 0.096840, 0.13287, 0.22528, 0.49793, 1.2613, 3.3028", \
-                        "0.12116, 0.13627, 0.17517, 0.27554, 0.52767, 1.2624, 3.3029", \
-                        "0.20236, 0.21805, 0.25945, 0.36770, 0.63818, 1.3206, 3.3031");
+                    values ("0.057929, 0.073795, 0.11659, 0.23016, 0.53307, 1.3420, 3.5024", \
+                        "0.057875, 0.073758, 0.11634, 0.23018, 0.53307, 1.3421, 3.5024", \
+                        "0.058401, 0.074123, 0.11651, 0.23015, 0.53310, 1.3421, 3.5025", \
+                        "0.069641, 0.082703, 0.12086, 0.23022, 0.53308, 1.3420, 3.5022", \
+                        "0.093044, 0.10769, 0.14496, 0.24343, 0.53356, 1.3421, 3.5025", \
+                        "0.13392, 0.14912, 0.18920, 0.29390, 0.56194, 1.3425, 3.5025", \
+                        "0.21879, 0.23422, 0.27709, 0.38868, 0.67224, 1.3972, 3.5025");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013122, 0.016542, 0.025356, 0.048465, 0.11018, 0.27507, 0.71539", \
-                        "0.014403, 0.017272, 0.025397, 0.048459, 0.11021, 0.27502, 0.71544", \
-                        "0.021469, 0.024247, 0.030643, 0.050187, 0.11020, 0.27504, 0.71539", \
-                        "0.034370, 0.038243, 0.047018, 0.065567, 0.11547, 0.27505, 0.71549", \
-                        "0.058466, 0.064062, 0.076535, 0.10215, 0.15255, 0.28627, 0.71566", \
-                        "0.10513, 0.11363, 0.13205, 0.16843, 0.23762, 0.36862, 0.73431", \
-                        "0.19947, 0.21285, 0.24080, 0.29461, 0.39185, 0.57086, 0.91048");
+                    values ("0.017049, 0.020911, 0.030960, 0.057648, 0.12881, 0.31863, 0.82461", \
+                        "0.017811, 0.021227, 0.030868, 0.057685, 0.12881, 0.31860, 0.82463", \
+                        "0.024937, 0.027763, 0.035338, 0.058777, 0.12885, 0.31874, 0.82463", \
+                        "0.038936, 0.042911, 0.052144, 0.072664, 0.13277, 0.31855, 0.82459", \
+                        "0.065053, 0.070656, 0.083234, 0.11036, 0.16662, 0.32676, 0.82479", \
+                        "0.11545, 0.12380, 0.14198, 0.17936, 0.25348, 0.40220, 0.83737", \
+                        "0.21589, 0.22845, 0.25642, 0.31093, 0.41206, 0.60576, 0.99793");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v20") {
         area : 47.546;
         cell_leakage_power : 1.8871;
         leakage_power () {
-            value : 2.5664;
+            value : 2.5663;
             when : "!A&!SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v20") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0048310;
-            rise_capacitance : 0.0048325;
-            fall_capacitance : 0.0048294;
+            capacitance : 0.0048701;
+            rise_capacitance : 0.0048700;
+            fall_capacitance : 0.0048703;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v20") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0023313;
-            rise_capacitance : 0.0023281;
-            fall_capacitance : 0.0023344;
+            capacitance : 0.0024451;
+            rise_capacitance : 0.0024432;
+            fall_capacitance : 0.0024470;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.078161;
+            max_capacitance : 0.071819;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.086117, 0.098054, 0.12813, 0.20537, 0.40760, 0.94380, 2.3731", \
-                        "0.092456, 0.10438, 0.13444, 0.21164, 0.41390, 0.95011, 2.3795", \
-                        "0.10792, 0.11980, 0.14969, 0.22674, 0.42901, 0.96539, 2.3948", \
-                        "0.14608, 0.15766, 0.18704, 0.26337, 0.46547, 1.0021, 2.4318", \
-                        "0.23372, 0.24505, 0.27343, 0.34815, 0.54880, 1.0851, 2.5150", \
-                        "0.41496, 0.42715, 0.45531, 0.52799, 0.72570, 1.2596, 2.6886", \
-                        "0.78296, 0.79600, 0.82501, 0.89650, 1.0913, 1.6211, 3.0472");
+                    values ("0.095060, 0.10731, 0.13839, 0.21891, 0.43037, 0.99163, 2.4886", \
+                        "0.10146, 0.11369, 0.14476, 0.22528, 0.43676, 0.99804, 2.4950", \
+                        "0.11682, 0.12898, 0.15996, 0.24037, 0.45195, 1.0134, 2.5104", \
+                        "0.15454, 0.16644, 0.19694, 0.27682, 0.48831, 1.0500, 2.5472", \
+                        "0.24167, 0.25323, 0.28274, 0.36108, 0.57143, 1.1329, 2.6303", \
+                        "0.42035, 0.43219, 0.46115, 0.53762, 0.74516, 1.3045, 2.8013", \
+                        "0.77897, 0.79145, 0.82061, 0.89554, 1.0999, 1.6554, 3.1495");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26788, 0.27376, 0.28670, 0.31311, 0.36720, 0.49211, 0.81748", \
-                        "0.27107, 0.27693, 0.28987, 0.31627, 0.37036, 0.49527, 0.82067", \
-                        "0.28153, 0.28740, 0.30030, 0.32669, 0.38080, 0.50573, 0.83099", \
-                        "0.31096, 0.31680, 0.32970, 0.35607, 0.41017, 0.53511, 0.86044", \
-                        "0.38347, 0.38932, 0.40218, 0.42854, 0.48264, 0.60756, 0.93286", \
-                        "0.51463, 0.52049, 0.53341, 0.55986, 0.61399, 0.73891, 1.0643", \
-                        "0.70427, 0.71015, 0.72302, 0.74951, 0.80380, 0.92892, 1.2545");
+                    values ("0.26902, 0.27492, 0.28826, 0.31621, 0.37482, 0.51246, 0.87228", \
+                        "0.27219, 0.27813, 0.29146, 0.31941, 0.37803, 0.51568, 0.87552", \
+                        "0.28260, 0.28850, 0.30185, 0.32979, 0.38842, 0.52606, 0.88593", \
+                        "0.31168, 0.31756, 0.33090, 0.35881, 0.41744, 0.55512, 0.91488", \
+                        "0.38306, 0.38896, 0.40222, 0.43011, 0.48872, 0.62639, 0.98614", \
+                        "0.50653, 0.51244, 0.52579, 0.55378, 0.61248, 0.75011, 1.1097", \
+                        "0.68322, 0.68912, 0.70247, 0.73049, 0.78929, 0.92716, 1.2873");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052993, 0.066948, 0.10547, 0.21071, 0.49665, 1.2611, 3.3025", \
-                        "0.052993, 0.067039, 0.10549, 0.21087, 0.49668, 1.2611, 3.3026", \
-                        "0.053004, 0.067013, 0.10541, 0.21076, 0.49659, 1.2612, 3.3026", \
-                        "0.053145, 0.067192, 0.10551, 0.21079, 0.49654, 1.2611, 3.3026", \
-                        "0.057212, 0.069951, 0.10635, 0.21078, 0.49658, 1.2611, 3.3027", \
-                        "0.064976, 0.076896, 0.11047, 0.21174, 0.49687, 1.2611, 3.3026", \
-                        "0.070816, 0.082721, 0.11512, 0.21289, 0.49731, 1.2614, 3.3025");
+                    values ("0.062252, 0.077274, 0.11817, 0.23032, 0.53290, 1.3419, 3.5022", \
+                        "0.062287, 0.077267, 0.11815, 0.23010, 0.53283, 1.3419, 3.5022", \
+                        "0.062344, 0.077253, 0.11808, 0.23032, 0.53283, 1.3419, 3.5021", \
+                        "0.062427, 0.077327, 0.11817, 0.23034, 0.53293, 1.3417, 3.5023", \
+                        "0.064921, 0.078955, 0.11863, 0.23043, 0.53296, 1.3418, 3.5023", \
+                        "0.071651, 0.084613, 0.12164, 0.23097, 0.53299, 1.3418, 3.5020", \
+                        "0.077325, 0.090081, 0.12575, 0.23168, 0.53336, 1.3421, 3.5021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026817, 0.030928, 0.040700, 0.063536, 0.12019, 0.27693, 0.71393", \
-                        "0.026828, 0.030939, 0.040722, 0.063553, 0.12020, 0.27693, 0.71401", \
-                        "0.026833, 0.030929, 0.040725, 0.063573, 0.12020, 0.27686, 0.71391", \
-                        "0.026838, 0.030936, 0.040733, 0.063584, 0.12021, 0.27689, 0.71405", \
-                        "0.026842, 0.030949, 0.040746, 0.063591, 0.12021, 0.27686, 0.71386", \
-                        "0.027017, 0.031127, 0.040950, 0.063763, 0.12029, 0.27690, 0.71403", \
-                        "0.027116, 0.031244, 0.041046, 0.063840, 0.12045, 0.27728, 0.71426");
+                    values ("0.030217, 0.034632, 0.045348, 0.071197, 0.13654, 0.31731, 0.81792", \
+                        "0.030253, 0.034632, 0.045367, 0.071195, 0.13654, 0.31728, 0.81791", \
+                        "0.030263, 0.034639, 0.045369, 0.071207, 0.13670, 0.31729, 0.81790", \
+                        "0.030236, 0.034641, 0.045369, 0.071197, 0.13665, 0.31731, 0.81780", \
+                        "0.030220, 0.034645, 0.045378, 0.071211, 0.13661, 0.31737, 0.81764", \
+                        "0.030411, 0.034819, 0.045605, 0.071402, 0.13671, 0.31733, 0.81746", \
+                        "0.030492, 0.034877, 0.045613, 0.071441, 0.13687, 0.31776, 0.81838");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035069, 0.036698, 0.041076, 0.052692, 0.083185, 0.16411, 0.37955", \
-                        "0.035065, 0.036681, 0.041057, 0.052646, 0.083180, 0.16411, 0.37953", \
-                        "0.035431, 0.037043, 0.041392, 0.052954, 0.083492, 0.16443, 0.37988", \
-                        "0.037501, 0.039079, 0.043347, 0.054800, 0.085312, 0.16630, 0.38180", \
-                        "0.044300, 0.045796, 0.049905, 0.061112, 0.091407, 0.17234, 0.38790", \
-                        "0.058911, 0.060350, 0.064292, 0.075195, 0.10503, 0.18562, 0.40107", \
-                        "0.086709, 0.088093, 0.091956, 0.10264, 0.13200, 0.21198, 0.42702");
+                    values ("0.032127, 0.033755, 0.038106, 0.049633, 0.080082, 0.16092, 0.37606", \
+                        "0.032112, 0.033735, 0.038087, 0.049613, 0.080066, 0.16091, 0.37605", \
+                        "0.032432, 0.034050, 0.038385, 0.049898, 0.080368, 0.16123, 0.37638", \
+                        "0.034311, 0.035894, 0.040159, 0.051584, 0.082048, 0.16295, 0.37814", \
+                        "0.040491, 0.042004, 0.046123, 0.057332, 0.087616, 0.16850, 0.38374", \
+                        "0.053580, 0.055036, 0.059007, 0.069942, 0.099815, 0.18039, 0.39559", \
+                        "0.078267, 0.079680, 0.083556, 0.094240, 0.12361, 0.20361, 0.41852");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050011, 0.048390, 0.044169, 0.032992, 0.0028764, -0.077833, -0.29343", \
-                        "0.049394, 0.047763, 0.043543, 0.032365, 0.0022561, -0.078441, -0.29403", \
-                        "0.048653, 0.047033, 0.042802, 0.031612, 0.0015129, -0.079194, -0.29483", \
-                        "0.048057, 0.046420, 0.042183, 0.030981, 0.00088723, -0.079821, -0.29538", \
-                        "0.048461, 0.046821, 0.042577, 0.031380, 0.0012571, -0.079439, -0.29500", \
-                        "0.051835, 0.050179, 0.045935, 0.034713, 0.0046154, -0.076063, -0.29160", \
-                        "0.058120, 0.056484, 0.052205, 0.041003, 0.010943, -0.069706, -0.28525");
+                    values ("0.045142, 0.043529, 0.039316, 0.028101, -0.0020571, -0.082776, -0.29837", \
+                        "0.044585, 0.042975, 0.038757, 0.027543, -0.0026068, -0.083327, -0.29891", \
+                        "0.043923, 0.042314, 0.038085, 0.026866, -0.0032861, -0.083998, -0.29958", \
+                        "0.043329, 0.041712, 0.037477, 0.026253, -0.0038981, -0.084607, -0.30019", \
+                        "0.043806, 0.042187, 0.037945, 0.026710, -0.0034414, -0.084152, -0.29972", \
+                        "0.046620, 0.044995, 0.040746, 0.029505, -0.00063741, -0.081328, -0.29690", \
+                        "0.052003, 0.050366, 0.046113, 0.034882, 0.0047562, -0.075926, -0.29148");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.086117, 0.098054, 0.12813, 0.20537, 0.40760, 0.94380, 2.3731", \
-                        "0.092456, 0.10438, 0.13444, 0.21164, 0.41390, 0.95011, 2.3795", \
-                        "0.10792, 0.11980, 0.14969, 0.22674, 0.42901, 0.96539, 2.3948", \
-                        "0.14608, 0.15766, 0.18704, 0.26337, 0.46547, 1.0021, 2.4318", \
-                        "0.23372, 0.24505, 0.27343, 0.34815, 0.54880, 1.0851, 2.5150", \
-                        "0.41496, 0.42715, 0.45531, 0.52799, 0.72570, 1.2596, 2.6886", \
-                        "0.78296, 0.79600, 0.82501, 0.89650, 1.0913, 1.6211, 3.0472");
+                    values ("0.095060, 0.10731, 0.13839, 0.21891, 0.43037, 0.99163, 2.4886", \
+                        "0.10146, 0.11369, 0.14476, 0.22528, 0.43676, 0.99804, 2.4950", \
+                        "0.11682, 0.12898, 0.15996, 0.24037, 0.45195, 1.0134, 2.5104", \
+                        "0.15454, 0.16644, 0.19694, 0.27682, 0.48831, 1.0500, 2.5472", \
+                        "0.24167, 0.25323, 0.28274, 0.36108, 0.57143, 1.1329, 2.6303", \
+                        "0.42035, 0.43219, 0.46115, 0.53762, 0.74516, 1.3045, 2.8013", \
+                        "0.77897, 0.79145, 0.82061, 0.89554, 1.0999, 1.6554, 3.1495");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26788, 0.27376, 0.28670, 0.31311, 0.36720, 0.49211, 0.81748", \
-                        "0.27107, 0.27693, 0.28987, 0.31627, 0.37036, 0.49527, 0.82067", \
-                        "0.28153, 0.28740, 0.30030, 0.32669, 0.38080, 0.50573, 0.83099", \
-                        "0.31096, 0.31680, 0.32970, 0.35607, 0.41017, 0.53511, 0.86044", \
-                        "0.38347, 0.38932, 0.40218, 0.42854, 0.48264, 0.60756, 0.93286", \
-                        "0.51463, 0.52049, 0.53341, 0.55986, 0.61399, 0.73891, 1.0643", \
-                        "0.70427, 0.71015, 0.72302, 0.74951, 0.80380, 0.92892, 1.2545");
+                    values ("0.26902, 0.27492, 0.28826, 0.31621, 0.37482, 0.51246, 0.87228", \
+                        "0.27219, 0.27813, 0.29146, 0.31941, 0.37803, 0.51568, 0.87552", \
+                        "0.28260, 0.28850, 0.30185, 0.32979, 0.38842, 0.52606, 0.88593", \
+                        "0.31168, 0.31756, 0.33090, 0.35881, 0.41744, 0.55512, 0.91488", \
+                        "0.38306, 0.38896, 0.40222, 0.43011, 0.48872, 0.62639, 0.98614", \
+                        "0.50653, 0.51244, 0.52579, 0.55378, 0.61248, 0.75011, 1.1097", \
+                        "0.68322, 0.68912, 0.70247, 0.73049, 0.78929, 0.92716, 1.2873");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052993, 0.066948, 0.10547, 0.21071, 0.49665, 1.2611, 3.3025", \
-                        "0.052993, 0.067039, 0.10549, 0.21087, 0.49668, 1.2611, 3.3026", \
-                        "0.053004, 0.067013, 0.10541, 0.21076, 0.49659, 1.2612, 3.3026", \
-                        "0.053145, 0.067192, 0.10551, 0.21079, 0.49654, 1.2611, 3.3026", \
-                        "0.057212, 0.069951, 0.10635, 0.21078, 0.49658, 1.2611, 3.3027", \
-                        "0.064976, 0.076896, 0.11047, 0.21174, 0.49687, 1.2611, 3.3026", \
-                        "0.070816, 0.082721, 0.11512, 0.21289, 0.49731, 1.2614, 3.3025");
+                    values ("0.062252, 0.077274, 0.11817, 0.23032, 0.53290, 1.3419, 3.5022", \
+                        "0.062287, 0.077267, 0.11815, 0.23010, 0.53283, 1.3419, 3.5022", \
+                        "0.062344, 0.077253, 0.11808, 0.23032, 0.53283, 1.3419, 3.5021", \
+                        "0.062427, 0.077327, 0.11817, 0.23034, 0.53293, 1.3417, 3.5023", \
+                        "0.064921, 0.078955, 0.11863, 0.23043, 0.53296, 1.3418, 3.5023", \
+                        "0.071651, 0.084613, 0.12164, 0.23097, 0.53299, 1.3418, 3.5020", \
+                        "0.077325, 0.090081, 0.12575, 0.23168, 0.53336, 1.3421, 3.5021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026817, 0.030928, 0.040700, 0.063536, 0.12019, 0.27693, 0.71393", \
-                        "0.026828, 0.030939, 0.040722, 0.063553, 0.12020, 0.27693, 0.71401", \
-                        "0.026833, 0.030929, 0.040725, 0.063573, 0.12020, 0.27686, 0.71391", \
-                        "0.026838, 0.030936, 0.040733, 0.063584, 0.12021, 0.27689, 0.71405", \
-                        "0.026842, 0.030949, 0.040746, 0.063591, 0.12021, 0.27686, 0.71386", \
-                        "0.027017, 0.031127, 0.040950, 0.063763, 0.12029, 0.27690, 0.71403", \
-                        "0.027116, 0.031244, 0.041046, 0.063840, 0.12045, 0.27728, 0.71426");
+                    values ("0.030217, 0.034632, 0.045348, 0.071197, 0.13654, 0.31731, 0.81792", \
+                        "0.030253, 0.034632, 0.045367, 0.071195, 0.13654, 0.31728, 0.81791", \
+                        "0.030263, 0.034639, 0.045369, 0.071207, 0.13670, 0.31729, 0.81790", \
+                        "0.030236, 0.034641, 0.045369, 0.071197, 0.13665, 0.31731, 0.81780", \
+                        "0.030220, 0.034645, 0.045378, 0.071211, 0.13661, 0.31737, 0.81764", \
+                        "0.030411, 0.034819, 0.045605, 0.071402, 0.13671, 0.31733, 0.81746", \
+                        "0.030492, 0.034877, 0.045613, 0.071441, 0.13687, 0.31776, 0.81838");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054451, 0.065744, 0.094942, 0.17110, 0.37217, 0.90753, 2.3365", \
-                        "0.056942, 0.068129, 0.097423, 0.17397, 0.37556, 0.91122, 2.3403", \
-                        "0.063204, 0.074278, 0.10336, 0.17988, 0.38193, 0.91816, 2.3475", \
-                        "0.074542, 0.087476, 0.11795, 0.19386, 0.39579, 0.93244, 2.3623", \
-                        "0.097605, 0.11270, 0.14885, 0.23156, 0.43123, 0.96640, 2.3960", \
-                        "0.14985, 0.16814, 0.21110, 0.30826, 0.52427, 1.0528, 2.4773", \
-                        "0.25564, 0.27935, 0.33415, 0.45319, 0.70975, 1.2721, 2.6800");
+                    values ("0.062793, 0.074651, 0.10532, 0.18511, 0.39572, 0.95647, 2.4532", \
+                        "0.065073, 0.076948, 0.10781, 0.18806, 0.39914, 0.96018, 2.4570", \
+                        "0.071114, 0.082850, 0.11350, 0.19392, 0.40554, 0.96711, 2.4642", \
+                        "0.083405, 0.096613, 0.12771, 0.20752, 0.41923, 0.98126, 2.4788", \
+                        "0.10787, 0.12295, 0.15963, 0.24477, 0.45402, 1.0149, 2.5122", \
+                        "0.16328, 0.18114, 0.22397, 0.32284, 0.54608, 1.1000, 2.5928", \
+                        "0.27379, 0.29677, 0.35087, 0.47082, 0.73366, 1.3164, 2.7927");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015534, 0.018357, 0.025394, 0.043110, 0.089158, 0.21122, 0.53662", \
-                        "0.019656, 0.022299, 0.029209, 0.046908, 0.092968, 0.21499, 0.54043", \
-                        "0.025891, 0.029705, 0.038164, 0.056055, 0.10202, 0.22397, 0.54941", \
-                        "0.031133, 0.036736, 0.049308, 0.074760, 0.12341, 0.24501, 0.57022", \
-                        "0.030606, 0.038816, 0.057372, 0.095134, 0.16560, 0.29454, 0.61876", \
-                        "0.012042, 0.023801, 0.050843, 0.10668, 0.21109, 0.39554, 0.73294", \
-                        "-0.053663, -0.037180, 0.0012504, 0.082294, 0.23628, 0.50914, 0.97880");
+                    values ("0.018483, 0.021590, 0.029393, 0.049107, 0.10032, 0.23609, 0.59746", \
+                        "0.022453, 0.025436, 0.033156, 0.052868, 0.10412, 0.23986, 0.60129", \
+                        "0.029873, 0.033740, 0.042442, 0.061965, 0.11314, 0.24884, 0.61019", \
+                        "0.037024, 0.042674, 0.055518, 0.081926, 0.13442, 0.26982, 0.63107", \
+                        "0.039595, 0.047790, 0.066596, 0.10559, 0.17921, 0.31892, 0.67945", \
+                        "0.025697, 0.037441, 0.064756, 0.12208, 0.23062, 0.42463, 0.79259", \
+                        "-0.033107, -0.016617, 0.022140, 0.10496, 0.26471, 0.55063, 1.0463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047596, 0.062693, 0.10294, 0.21022, 0.49652, 1.2611, 3.3027", \
-                        "0.047567, 0.062584, 0.10293, 0.21035, 0.49659, 1.2611, 3.3025", \
-                        "0.048606, 0.063104, 0.10299, 0.21040, 0.49651, 1.2612, 3.3026", \
-                        "0.061036, 0.072876, 0.10820, 0.21067, 0.49660, 1.2610, 3.3026", \
-                        "0.082947, 0.096827, 0.13274, 0.22503, 0.49772, 1.2611, 3.3027", \
-                        "0.12127, 0.13626, 0.17514, 0.27541, 0.52756, 1.2621, 3.3027", \
-                        "0.20235, 0.21806, 0.25944, 0.36760, 0.63800, 1.3204, 3.3028");
+                    values ("0.057713, 0.073641, 0.11641, 0.23002, 0.53280, 1.3419, 3.5023", \
+                        "0.057698, 0.073702, 0.11616, 0.22977, 0.53292, 1.3418, 3.5022", \
+                        "0.058212, 0.073912, 0.11616, 0.23002, 0.53276, 1.3418, 3.5021", \
+                        "0.069456, 0.082647, 0.12078, 0.22992, 0.53291, 1.3417, 3.5021", \
+                        "0.093081, 0.10769, 0.14490, 0.24330, 0.53343, 1.3419, 3.5022", \
+                        "0.13397, 0.14913, 0.18911, 0.29378, 0.56179, 1.3423, 3.5021", \
+                        "0.21877, 0.23425, 0.27705, 0.38860, 0.67209, 1.3970, 3.5023");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013154, 0.016572, 0.025356, 0.048433, 0.11016, 0.27500, 0.71536", \
-                        "0.014395, 0.017269, 0.025394, 0.048412, 0.11016, 0.27501, 0.71537", \
-                        "0.021418, 0.024183, 0.030614, 0.050143, 0.11017, 0.27504, 0.71542", \
-                        "0.034270, 0.038181, 0.046948, 0.065521, 0.11542, 0.27510, 0.71552", \
-                        "0.058324, 0.063942, 0.076440, 0.10209, 0.15251, 0.28626, 0.71565", \
-                        "0.10497, 0.11349, 0.13194, 0.16837, 0.23758, 0.36859, 0.73433", \
-                        "0.19935, 0.21269, 0.24071, 0.29454, 0.39181, 0.57083, 0.91045");
+                    values ("0.017060, 0.020932, 0.031001, 0.057573, 0.12887, 0.31858, 0.82476", \
+                        "0.017779, 0.021236, 0.030843, 0.057648, 0.12877, 0.31865, 0.82462", \
+                        "0.024885, 0.027712, 0.035292, 0.058725, 0.12880, 0.31853, 0.82432", \
+                        "0.038852, 0.042818, 0.052076, 0.072663, 0.13272, 0.31853, 0.82459", \
+                        "0.064930, 0.070556, 0.083139, 0.11032, 0.16659, 0.32675, 0.82475", \
+                        "0.11531, 0.12367, 0.14189, 0.17930, 0.25345, 0.40217, 0.83741", \
+                        "0.21574, 0.22833, 0.25633, 0.31087, 0.41203, 0.60575, 0.99792");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012924, 0.014608, 0.019004, 0.030469, 0.060814, 0.14159, 0.35696", \
-                        "0.012689, 0.014363, 0.018778, 0.030286, 0.060729, 0.14155, 0.35695", \
-                        "0.012498, 0.014139, 0.018521, 0.030065, 0.060573, 0.14148, 0.35693", \
-                        "0.012617, 0.014210, 0.018471, 0.029877, 0.060355, 0.14134, 0.35690", \
-                        "0.014439, 0.015853, 0.019785, 0.030728, 0.060679, 0.14137, 0.35686", \
-                        "0.020426, 0.021575, 0.024986, 0.035039, 0.063681, 0.14298, 0.35755", \
-                        "0.035841, 0.036605, 0.039150, 0.047696, 0.074231, 0.15057, 0.36189");
+                    values ("0.014466, 0.016146, 0.020522, 0.031959, 0.062278, 0.14304, 0.35815", \
+                        "0.014219, 0.015897, 0.020304, 0.031815, 0.062207, 0.14301, 0.35814", \
+                        "0.014001, 0.015656, 0.020038, 0.031583, 0.062066, 0.14294, 0.35812", \
+                        "0.014063, 0.015657, 0.019935, 0.031378, 0.061864, 0.14282, 0.35808", \
+                        "0.015783, 0.017196, 0.021139, 0.032103, 0.062120, 0.14286, 0.35810", \
+                        "0.021587, 0.022735, 0.026141, 0.036184, 0.064873, 0.14429, 0.35877", \
+                        "0.036404, 0.037225, 0.039823, 0.048392, 0.074915, 0.15133, 0.36277");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00066783, -0.00091217, -0.0050824, -0.016431, -0.046655, -0.12736, -0.34295", \
-                        "0.00049663, -0.0010549, -0.0052590, -0.016544, -0.046747, -0.12744, -0.34300", \
-                        "0.00044747, -0.0011232, -0.0053193, -0.016609, -0.046793, -0.12746, -0.34304", \
-                        "0.00089327, -0.00075209, -0.0050545, -0.016436, -0.046707, -0.12746, -0.34302", \
-                        "0.0029816, 0.0011972, -0.0034129, -0.015263, -0.046004, -0.12709, -0.34287", \
-                        "0.0091873, 0.0072073, 0.0021294, -0.010679, -0.042819, -0.12524, -0.34192", \
-                        "0.024976, 0.022769, 0.017105, 0.0029590, -0.031737, -0.11777, -0.33772");
+                    values ("0.00064892, -0.00092777, -0.0051521, -0.016457, -0.046674, -0.12739, -0.34294", \
+                        "0.00049626, -0.0010712, -0.0052787, -0.016563, -0.046766, -0.12747, -0.34302", \
+                        "0.00042517, -0.0011490, -0.0053537, -0.016628, -0.046819, -0.12752, -0.34307", \
+                        "0.00080126, -0.00082860, -0.0051220, -0.016489, -0.046749, -0.12749, -0.34307", \
+                        "0.0027018, 0.00093886, -0.0036380, -0.015430, -0.046110, -0.12715, -0.34290", \
+                        "0.0085179, 0.0065642, 0.0015399, -0.011175, -0.043183, -0.12546, -0.34202", \
+                        "0.023554, 0.021380, 0.015772, 0.0017395, -0.032777, -0.11853, -0.33813");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054451, 0.065744, 0.094942, 0.17110, 0.37217, 0.90753, 2.3365", \
-                        "0.056942, 0.068129, 0.097423, 0.17397, 0.37556, 0.91122, 2.3403", \
-                        "0.063204, 0.074278, 0.10336, 0.17988, 0.38193, 0.91816, 2.3475", \
-                        "0.074542, 0.087476, 0.11795, 0.19386, 0.39579, 0.93244, 2.3623", \
-                        "0.097605, 0.11270, 0.14885, 0.23156, 0.43123, 0.96640, 2.3960", \
-                        "0.14985, 0.16814, 0.21110, 0.30826, 0.52427, 1.0528, 2.4773", \
-                        "0.25564, 0.27935, 0.33415, 0.45319, 0.70975, 1.2721, 2.6800");
+                    values ("0.062793, 0.074651, 0.10532, 0.18511, 0.39572, 0.95647, 2.4532", \
+                        "0.065073, 0.076948, 0.10781, 0.18806, 0.39914, 0.96018, 2.4570", \
+                        "0.071114, 0.082850, 0.11350, 0.19392, 0.40554, 0.96711, 2.4642", \
+                        "0.083405, 0.096613, 0.12771, 0.20752, 0.41923, 0.98126, 2.4788", \
+                        "0.10787, 0.12295, 0.15963, 0.24477, 0.45402, 1.0149, 2.5122", \
+                        "0.16328, 0.18114, 0.22397, 0.32284, 0.54608, 1.1000, 2.5928", \
+                        "0.27379, 0.29677, 0.35087, 0.47082, 0.73366, 1.3164, 2.7927");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015534, 0.018357, 0.025394, 0.043110, 0.089158, 0.21122, 0.53662", \
-                        "0.019656, 0.022299, 0.029209, 0.046908, 0.092968, 0.21499, 0.54043", \
-                        "0.025891, 0.029705, 0.038164, 0.056055, 0.10202, 0.22397, 0.54941", \
-                        "0.031133, 0.036736, 0.049308, 0.074760, 0.12341, 0.24501, 0.57022", \
-                        "0.030606, 0.038816, 0.057372, 0.095134, 0.16560, 0.29454, 0.61876", \
-                        "0.012042, 0.023801, 0.050843, 0.10668, 0.21109, 0.39554, 0.73294", \
-                        "-0.053663, -0.037180, 0.0012504, 0.082294, 0.23628, 0.50914, 0.97880");
+                    values ("0.018483, 0.021590, 0.029393, 0.049107, 0.10032, 0.23609, 0.59746", \
+                        "0.022453, 0.025436, 0.033156, 0.052868, 0.10412, 0.23986, 0.60129", \
+                        "0.029873, 0.033740, 0.042442, 0.061965, 0.11314, 0.24884, 0.61019", \
+                        "0.037024, 0.042674, 0.055518, 0.081926, 0.13442, 0.26982, 0.63107", \
+                        "0.039595, 0.047790, 0.066596, 0.10559, 0.17921, 0.31892, 0.67945", \
+                        "0.025697, 0.037441, 0.064756, 0.12208, 0.23062, 0.42463, 0.79259", \
+                        "-0.033107, -0.016617, 0.022140, 0.10496, 0.26471, 0.55063, 1.0463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047596, 0.062693, 0.10294, 0.21022, 0.49652, 1.2611, 3.3027", \
-                        "0.047567, 0.062584, 0.10293, 0.21035, 0.49659, 1.2611, 3.3025", \
-                        "0.048606, 0.063104, 0.10299, 0.21040, 0.49651, 1.2612, 3.3026", \
-                        "0.061036, 0.072876, 0.10820, 0.21067, 0.49660, 1.2610, 3.3026", \
-                        "0.082947, 0.096827, 0.13274, 0.22503, 0.49772, 1.2611, 3.3027", \
-                        "0.12127, 0.13626, 0.17514, 0.27541, 0.52756, 1.2621, 3.3027", \
-                        "0.20235, 0.21806, 0.25944, 0.36760, 0.63800, 1.3204, 3.3028");
+                    values ("0.057713, 0.073641, 0.11641, 0.23002, 0.53280, 1.3419, 3.5023", \
+                        "0.057698, 0.073702, 0.11616, 0.22977, 0.53292, 1.3418, 3.5022", \
+                        "0.058212, 0.073912, 0.11616, 0.23002, 0.53276, 1.3418, 3.5021", \
+                        "0.069456, 0.082647, 0.12078, 0.22992, 0.53291, 1.3417, 3.5021", \
+                        "0.093081, 0.10769, 0.14490, 0.24330, 0.53343, 1.3419, 3.5022", \
+                        "0.13397, 0.14913, 0.18911, 0.29378, 0.56179, 1.3423, 3.5021", \
+                        "0.21877, 0.23425, 0.27705, 0.38860, 0.67209, 1.3970, 3.5023");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013154, 0.016572, 0.025356, 0.048433, 0.11016, 0.27500, 0.71536", \
-                        "0.014395, 0.017269, 0.025394, 0.048412, 0.11016, 0.27501, 0.71537", \
-                        "0.021418, 0.024183, 0.030614, 0.050143, 0.11017, 0.27504, 0.71542", \
-                        "0.034270, 0.038181, 0.046948, 0.065521, 0.11542, 0.27510, 0.71552", \
-                        "0.058324, 0.063942, 0.076440, 0.10209, 0.15251, 0.28626, 0.71565", \
-                        "0.10497, 0.11349, 0.13194, 0.16837, 0.23758, 0.36859, 0.73433", \
-                        "0.19935, 0.21269, 0.24071, 0.29454, 0.39181, 0.57083, 0.91045");
+                    values ("0.017060, 0.020932, 0.031001, 0.057573, 0.12887, 0.31858, 0.82476", \
+                        "0.017779, 0.021236, 0.030843, 0.057648, 0.12877, 0.31865, 0.82462", \
+                        "0.024885, 0.027712, 0.035292, 0.058725, 0.12880, 0.31853, 0.82432", \
+                        "0.038852, 0.042818, 0.052076, 0.072663, 0.13272, 0.31853, 0.82459", \
+                        "0.064930, 0.070556, 0.083139, 0.11032, 0.16659, 0.32675, 0.82475", \
+                        "0.11531, 0.12367, 0.14189, 0.17930, 0.25345, 0.40217, 0.83741", \
+                        "0.21574, 0.22833, 0.25633, 0.31087, 0.41203, 0.60575, 0.99792");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v40") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0048830;
-            rise_capacitance : 0.0048813;
-            fall_capacitance : 0.0048846;
+            capacitance : 0.0049239;
+            rise_capacitance : 0.0049236;
+            fall_capacitance : 0.0049242;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v40") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0023313;
-            rise_capacitance : 0.0023280;
-            fall_capacitance : 0.0023347;
+            capacitance : 0.0024451;
+            rise_capacitance : 0.0024432;
+            fall_capacitance : 0.0024470;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.078166;
+            max_capacitance : 0.071825;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070013, 0.081938, 0.11223, 0.18960, 0.39162, 0.92746, 2.3567", \
-                        "0.075638, 0.087492, 0.11772, 0.19508, 0.39716, 0.93309, 2.3622", \
-                        "0.089110, 0.10079, 0.13067, 0.20787, 0.41013, 0.94634, 2.3757", \
-                        "0.11919, 0.13048, 0.15971, 0.23619, 0.43848, 0.97503, 2.4047", \
-                        "0.17793, 0.18924, 0.21776, 0.29281, 0.49389, 1.0303, 2.4603", \
-                        "0.29179, 0.30381, 0.33191, 0.40498, 0.60344, 1.1379, 2.5674", \
-                        "0.51177, 0.52475, 0.55352, 0.62509, 0.82034, 1.3510, 2.7776");
+                    values ("0.078391, 0.090705, 0.12204, 0.20265, 0.41384, 0.97490, 2.4718", \
+                        "0.084018, 0.096285, 0.12758, 0.20820, 0.41947, 0.98059, 2.4775", \
+                        "0.097352, 0.10949, 0.14053, 0.22114, 0.43262, 0.99394, 2.4909", \
+                        "0.12739, 0.13920, 0.16964, 0.24971, 0.46133, 1.0230, 2.5201", \
+                        "0.18630, 0.19789, 0.22761, 0.30636, 0.51700, 1.0786, 2.5760", \
+                        "0.29929, 0.31103, 0.34002, 0.41680, 0.62500, 1.1849, 2.6819", \
+                        "0.51348, 0.52581, 0.55480, 0.63000, 0.83498, 1.3912, 2.8859");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21417, 0.22001, 0.23292, 0.25926, 0.31327, 0.43820, 0.76349", \
-                        "0.21628, 0.22211, 0.23502, 0.26133, 0.31538, 0.44030, 0.76568", \
-                        "0.22563, 0.23145, 0.24434, 0.27065, 0.32467, 0.44961, 0.77489", \
-                        "0.25269, 0.25849, 0.27136, 0.29764, 0.35168, 0.47662, 0.80193", \
-                        "0.30870, 0.31451, 0.32735, 0.35363, 0.40767, 0.53260, 0.85801", \
-                        "0.38783, 0.39368, 0.40656, 0.43295, 0.48719, 0.61245, 0.93795", \
-                        "0.49515, 0.50098, 0.51388, 0.54035, 0.59462, 0.71989, 1.0460");
+                    values ("0.21958, 0.22550, 0.23882, 0.26672, 0.32529, 0.46293, 0.82264", \
+                        "0.22168, 0.22760, 0.24091, 0.26881, 0.32739, 0.46505, 0.82477", \
+                        "0.23077, 0.23668, 0.24998, 0.27786, 0.33644, 0.47410, 0.83385", \
+                        "0.25745, 0.26334, 0.27660, 0.30447, 0.36307, 0.50070, 0.86052", \
+                        "0.31069, 0.31658, 0.32986, 0.35769, 0.41628, 0.55393, 0.91373", \
+                        "0.38435, 0.39026, 0.40359, 0.43156, 0.49039, 0.62849, 0.98832", \
+                        "0.48468, 0.49060, 0.50395, 0.53196, 0.59085, 0.72897, 1.0897");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049905, 0.064733, 0.10422, 0.21066, 0.49661, 1.2609, 3.3026", \
-                        "0.049912, 0.064756, 0.10414, 0.21066, 0.49660, 1.2609, 3.3025", \
-                        "0.049962, 0.064788, 0.10423, 0.21068, 0.49641, 1.2610, 3.3024", \
-                        "0.050670, 0.065127, 0.10444, 0.21074, 0.49655, 1.2611, 3.3026", \
-                        "0.055899, 0.068836, 0.10590, 0.21092, 0.49661, 1.2611, 3.3026", \
-                        "0.063862, 0.075797, 0.10956, 0.21136, 0.49694, 1.2611, 3.3026", \
-                        "0.070078, 0.081768, 0.11430, 0.21280, 0.49718, 1.2615, 3.3026");
+                    values ("0.059797, 0.075379, 0.11725, 0.23001, 0.53286, 1.3418, 3.5020", \
+                        "0.059820, 0.075395, 0.11717, 0.22997, 0.53285, 1.3417, 3.5019", \
+                        "0.059787, 0.075410, 0.11729, 0.22999, 0.53276, 1.3417, 3.5020", \
+                        "0.060235, 0.075707, 0.11729, 0.23001, 0.53274, 1.3418, 3.5021", \
+                        "0.064149, 0.078284, 0.11852, 0.23015, 0.53287, 1.3418, 3.5022", \
+                        "0.070488, 0.083776, 0.12117, 0.23059, 0.53292, 1.3418, 3.5023", \
+                        "0.076270, 0.089091, 0.12500, 0.23140, 0.53351, 1.3420, 3.5023");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026670, 0.030755, 0.040569, 0.063434, 0.12014, 0.27689, 0.71405", \
-                        "0.026674, 0.030779, 0.040577, 0.063453, 0.12012, 0.27689, 0.71397", \
-                        "0.026675, 0.030781, 0.040600, 0.063481, 0.12016, 0.27690, 0.71386", \
-                        "0.026684, 0.030789, 0.040604, 0.063490, 0.12016, 0.27686, 0.71379", \
-                        "0.026695, 0.030812, 0.040622, 0.063513, 0.12017, 0.27695, 0.71402", \
-                        "0.026877, 0.031021, 0.040843, 0.063793, 0.12059, 0.27731, 0.71382", \
-                        "0.027002, 0.031125, 0.040966, 0.063857, 0.12059, 0.27750, 0.71492");
+                    values ("0.030156, 0.034529, 0.045278, 0.071153, 0.13659, 0.31730, 0.81776", \
+                        "0.030131, 0.034543, 0.045286, 0.071151, 0.13657, 0.31731, 0.81775", \
+                        "0.030153, 0.034534, 0.045290, 0.071151, 0.13663, 0.31732, 0.81776", \
+                        "0.030135, 0.034537, 0.045294, 0.071159, 0.13658, 0.31732, 0.81785", \
+                        "0.030117, 0.034526, 0.045317, 0.071158, 0.13657, 0.31727, 0.81767", \
+                        "0.030368, 0.034769, 0.045573, 0.071501, 0.13715, 0.31772, 0.81760", \
+                        "0.030485, 0.034885, 0.045696, 0.071593, 0.13717, 0.31809, 0.81870");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033069, 0.034773, 0.039251, 0.050882, 0.081374, 0.16222, 0.37763", \
-                        "0.033090, 0.034784, 0.039248, 0.050875, 0.081371, 0.16226, 0.37766", \
-                        "0.033636, 0.035296, 0.039709, 0.051300, 0.081826, 0.16275, 0.37819", \
-                        "0.036013, 0.037608, 0.041917, 0.053395, 0.083923, 0.16489, 0.38040", \
-                        "0.042049, 0.043572, 0.047716, 0.058992, 0.089343, 0.17031, 0.38585", \
-                        "0.055024, 0.056475, 0.060439, 0.071393, 0.10132, 0.18201, 0.39752", \
-                        "0.080663, 0.082053, 0.085926, 0.096638, 0.12606, 0.20615, 0.42134");
+                    values ("0.030209, 0.031892, 0.036316, 0.047859, 0.078268, 0.15908, 0.37421", \
+                        "0.030212, 0.031890, 0.036305, 0.047857, 0.078274, 0.15909, 0.37422", \
+                        "0.030705, 0.032359, 0.036744, 0.048283, 0.078742, 0.15959, 0.37473", \
+                        "0.032923, 0.034523, 0.038813, 0.050276, 0.080747, 0.16165, 0.37684", \
+                        "0.038496, 0.040023, 0.044177, 0.055442, 0.085778, 0.16668, 0.38193", \
+                        "0.050336, 0.051798, 0.055792, 0.066754, 0.096707, 0.17739, 0.39264", \
+                        "0.073485, 0.074898, 0.078779, 0.089513, 0.11897, 0.19909, 0.41414");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049711, 0.048081, 0.043880, 0.032698, 0.0025733, -0.078150, -0.29373", \
-                        "0.048825, 0.047202, 0.042992, 0.031798, 0.0016603, -0.079035, -0.29461", \
-                        "0.048001, 0.046371, 0.042133, 0.030937, 0.00079406, -0.079921, -0.29546", \
-                        "0.047527, 0.045898, 0.041657, 0.030448, 0.00030965, -0.080384, -0.29594", \
-                        "0.048884, 0.047256, 0.043012, 0.031802, 0.0016593, -0.079033, -0.29458", \
-                        "0.051855, 0.050211, 0.045952, 0.034719, 0.0046006, -0.076072, -0.29163", \
-                        "0.057610, 0.055963, 0.051685, 0.040467, 0.010355, -0.070317, -0.28585");
+                    values ("0.045304, 0.043698, 0.039486, 0.028263, -0.0019054, -0.082629, -0.29821", \
+                        "0.044524, 0.042914, 0.038700, 0.027475, -0.0026847, -0.083407, -0.29899", \
+                        "0.043727, 0.042110, 0.037887, 0.026650, -0.0035117, -0.084224, -0.29980", \
+                        "0.043278, 0.041654, 0.037421, 0.026180, -0.0039749, -0.084689, -0.30026", \
+                        "0.044450, 0.042828, 0.038595, 0.027344, -0.0028182, -0.083519, -0.29908", \
+                        "0.046897, 0.045267, 0.041020, 0.029763, -0.00038980, -0.081081, -0.29665", \
+                        "0.051961, 0.050330, 0.046072, 0.034815, 0.0046719, -0.076005, -0.29157");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.070013, 0.081938, 0.11223, 0.18960, 0.39162, 0.92746, 2.3567", \
-                        "0.075638, 0.087492, 0.11772, 0.19508, 0.39716, 0.93309, 2.3622", \
-                        "0.089110, 0.10079, 0.13067, 0.20787, 0.41013, 0.94634, 2.3757", \
-                        "0.11919, 0.13048, 0.15971, 0.23619, 0.43848, 0.97503, 2.4047", \
-                        "0.17793, 0.18924, 0.21776, 0.29281, 0.49389, 1.0303, 2.4603", \
-                        "0.29179, 0.30381, 0.33191, 0.40498, 0.60344, 1.1379, 2.5674", \
-                        "0.51177, 0.52475, 0.55352, 0.62509, 0.82034, 1.3510, 2.7776");
+                    values ("0.078391, 0.090705, 0.12204, 0.20265, 0.41384, 0.97490, 2.4718", \
+                        "0.084018, 0.096285, 0.12758, 0.20820, 0.41947, 0.98059, 2.4775", \
+                        "0.097352, 0.10949, 0.14053, 0.22114, 0.43262, 0.99394, 2.4909", \
+                        "0.12739, 0.13920, 0.16964, 0.24971, 0.46133, 1.0230, 2.5201", \
+                        "0.18630, 0.19789, 0.22761, 0.30636, 0.51700, 1.0786, 2.5760", \
+                        "0.29929, 0.31103, 0.34002, 0.41680, 0.62500, 1.1849, 2.6819", \
+                        "0.51348, 0.52581, 0.55480, 0.63000, 0.83498, 1.3912, 2.8859");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21417, 0.22001, 0.23292, 0.25926, 0.31327, 0.43820, 0.76349", \
-                        "0.21628, 0.22211, 0.23502, 0.26133, 0.31538, 0.44030, 0.76568", \
-                        "0.22563, 0.23145, 0.24434, 0.27065, 0.32467, 0.44961, 0.77489", \
-                        "0.25269, 0.25849, 0.27136, 0.29764, 0.35168, 0.47662, 0.80193", \
-                        "0.30870, 0.31451, 0.32735, 0.35363, 0.40767, 0.53260, 0.85801", \
-                        "0.38783, 0.39368, 0.40656, 0.43295, 0.48719, 0.61245, 0.93795", \
-                        "0.49515, 0.50098, 0.51388, 0.54035, 0.59462, 0.71989, 1.0460");
+                    values ("0.21958, 0.22550, 0.23882, 0.26672, 0.32529, 0.46293, 0.82264", \
+                        "0.22168, 0.22760, 0.24091, 0.26881, 0.32739, 0.46505, 0.82477", \
+                        "0.23077, 0.23668, 0.24998, 0.27786, 0.33644, 0.47410, 0.83385", \
+                        "0.25745, 0.26334, 0.27660, 0.30447, 0.36307, 0.50070, 0.86052", \
+                        "0.31069, 0.31658, 0.32986, 0.35769, 0.41628, 0.55393, 0.91373", \
+                        "0.38435, 0.39026, 0.40359, 0.43156, 0.49039, 0.62849, 0.98832", \
+                        "0.48468, 0.49060, 0.50395, 0.53196, 0.59085, 0.72897, 1.0897");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049905, 0.064733, 0.10422, 0.21066, 0.49661, 1.2609, 3.3026", \
-                        "0.049912, 0.064756, 0.10414, 0.21066, 0.49660, 1.2609, 3.3025", \
-                        "0.049962, 0.064788, 0.10423, 0.21068, 0.49641, 1.2610, 3.3024", \
-                        "0.050670, 0.065127, 0.10444, 0.21074, 0.49655, 1.2611, 3.3026", \
-                        "0.055899, 0.068836, 0.10590, 0.21092, 0.49661, 1.2611, 3.3026", \
-                        "0.063862, 0.075797, 0.10956, 0.21136, 0.49694, 1.2611, 3.3026", \
-                        "0.070078, 0.081768, 0.11430, 0.21280, 0.49718, 1.2615, 3.3026");
+                    values ("0.059797, 0.075379, 0.11725, 0.23001, 0.53286, 1.3418, 3.5020", \
+                        "0.059820, 0.075395, 0.11717, 0.22997, 0.53285, 1.3417, 3.5019", \
+                        "0.059787, 0.075410, 0.11729, 0.22999, 0.53276, 1.3417, 3.5020", \
+                        "0.060235, 0.075707, 0.11729, 0.23001, 0.53274, 1.3418, 3.5021", \
+                        "0.064149, 0.078284, 0.11852, 0.23015, 0.53287, 1.3418, 3.5022", \
+                        "0.070488, 0.083776, 0.12117, 0.23059, 0.53292, 1.3418, 3.5023", \
+                        "0.076270, 0.089091, 0.12500, 0.23140, 0.53351, 1.3420, 3.5023");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026670, 0.030755, 0.040569, 0.063434, 0.12014, 0.27689, 0.71405", \
-                        "0.026674, 0.030779, 0.040577, 0.063453, 0.12012, 0.27689, 0.71397", \
-                        "0.026675, 0.030781, 0.040600, 0.063481, 0.12016, 0.27690, 0.71386", \
-                        "0.026684, 0.030789, 0.040604, 0.063490, 0.12016, 0.27686, 0.71379", \
-                        "0.026695, 0.030812, 0.040622, 0.063513, 0.12017, 0.27695, 0.71402", \
-                        "0.026877, 0.031021, 0.040843, 0.063793, 0.12059, 0.27731, 0.71382", \
-                        "0.027002, 0.031125, 0.040966, 0.063857, 0.12059, 0.27750, 0.71492");
+                    values ("0.030156, 0.034529, 0.045278, 0.071153, 0.13659, 0.31730, 0.81776", \
+                        "0.030131, 0.034543, 0.045286, 0.071151, 0.13657, 0.31731, 0.81775", \
+                        "0.030153, 0.034534, 0.045290, 0.071151, 0.13663, 0.31732, 0.81776", \
+                        "0.030135, 0.034537, 0.045294, 0.071159, 0.13658, 0.31732, 0.81785", \
+                        "0.030117, 0.034526, 0.045317, 0.071158, 0.13657, 0.31727, 0.81767", \
+                        "0.030368, 0.034769, 0.045573, 0.071501, 0.13715, 0.31772, 0.81760", \
+                        "0.030485, 0.034885, 0.045696, 0.071593, 0.13717, 0.31809, 0.81870");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054321, 0.065596, 0.094806, 0.17092, 0.37199, 0.90736, 2.3363", \
-                        "0.056814, 0.067984, 0.097275, 0.17381, 0.37540, 0.91105, 2.3401", \
-                        "0.063129, 0.074186, 0.10322, 0.17976, 0.38184, 0.91801, 2.3474", \
-                        "0.074506, 0.087415, 0.11787, 0.19376, 0.39569, 0.93230, 2.3622", \
-                        "0.097594, 0.11268, 0.14881, 0.23150, 0.43117, 0.96630, 2.3959", \
-                        "0.14984, 0.16812, 0.21108, 0.30821, 0.52421, 1.0527, 2.4771", \
-                        "0.25563, 0.27933, 0.33413, 0.45316, 0.70971, 1.2720, 2.6799");
+                    values ("0.062638, 0.074488, 0.10515, 0.18494, 0.39555, 0.95628, 2.4530", \
+                        "0.064966, 0.076810, 0.10765, 0.18787, 0.39894, 0.96001, 2.4568", \
+                        "0.071059, 0.082736, 0.11337, 0.19380, 0.40546, 0.96695, 2.4641", \
+                        "0.083335, 0.096543, 0.12761, 0.20742, 0.41913, 0.98115, 2.4787", \
+                        "0.10785, 0.12292, 0.15959, 0.24471, 0.45393, 1.0148, 2.5121", \
+                        "0.16327, 0.18112, 0.22395, 0.32281, 0.54603, 1.0999, 2.5927", \
+                        "0.27378, 0.29675, 0.35085, 0.47080, 0.73362, 1.3164, 2.7926");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015556, 0.018381, 0.025421, 0.043133, 0.089163, 0.21120, 0.53665", \
-                        "0.019677, 0.022321, 0.029233, 0.046931, 0.092976, 0.21500, 0.54042", \
-                        "0.025923, 0.029720, 0.038187, 0.056075, 0.10203, 0.22398, 0.54941", \
-                        "0.031164, 0.036779, 0.049336, 0.074777, 0.12342, 0.24502, 0.57022", \
-                        "0.030627, 0.038834, 0.057392, 0.095148, 0.16561, 0.29455, 0.61876", \
-                        "0.012043, 0.023801, 0.050848, 0.10669, 0.21110, 0.39555, 0.73294", \
-                        "-0.053684, -0.037201, 0.0012384, 0.082294, 0.23628, 0.50914, 0.97880");
+                    values ("0.018503, 0.021612, 0.029416, 0.049125, 0.10034, 0.23609, 0.59742", \
+                        "0.022471, 0.025457, 0.033180, 0.052886, 0.10412, 0.23986, 0.60129", \
+                        "0.029900, 0.033760, 0.042463, 0.061979, 0.11315, 0.24885, 0.61021", \
+                        "0.037058, 0.042695, 0.055535, 0.081939, 0.13443, 0.26983, 0.63107", \
+                        "0.039608, 0.047803, 0.066606, 0.10560, 0.17922, 0.31893, 0.67946", \
+                        "0.025695, 0.037440, 0.064756, 0.12208, 0.23062, 0.42463, 0.79259", \
+                        "-0.033129, -0.016632, 0.022131, 0.10496, 0.26471, 0.55063, 1.0463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047518, 0.062614, 0.10283, 0.21010, 0.49651, 1.2611, 3.3025", \
-                        "0.047517, 0.062530, 0.10287, 0.21030, 0.49653, 1.2610, 3.3026", \
-                        "0.048548, 0.063066, 0.10282, 0.21032, 0.49654, 1.2609, 3.3025", \
-                        "0.060977, 0.072804, 0.10819, 0.21058, 0.49658, 1.2611, 3.3024", \
-                        "0.082937, 0.096827, 0.13268, 0.22492, 0.49764, 1.2610, 3.3026", \
-                        "0.12128, 0.13626, 0.17512, 0.27535, 0.52748, 1.2620, 3.3024", \
-                        "0.20235, 0.21806, 0.25943, 0.36756, 0.63792, 1.3203, 3.3027");
+                    values ("0.057637, 0.073571, 0.11636, 0.22986, 0.53281, 1.3418, 3.5020", \
+                        "0.057577, 0.073645, 0.11609, 0.22982, 0.53281, 1.3418, 3.5022", \
+                        "0.058145, 0.073840, 0.11610, 0.22988, 0.53286, 1.3418, 3.5020", \
+                        "0.069515, 0.082619, 0.12079, 0.22976, 0.53282, 1.3417, 3.5021", \
+                        "0.093088, 0.10768, 0.14486, 0.24324, 0.53334, 1.3418, 3.5022", \
+                        "0.13398, 0.14912, 0.18908, 0.29373, 0.56171, 1.3422, 3.5021", \
+                        "0.21876, 0.23426, 0.27703, 0.38856, 0.67204, 1.3969, 3.5022");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013159, 0.016560, 0.025347, 0.048442, 0.11011, 0.27506, 0.71538", \
-                        "0.014378, 0.017274, 0.025385, 0.048415, 0.11016, 0.27500, 0.71534", \
-                        "0.021406, 0.024147, 0.030583, 0.050137, 0.11016, 0.27504, 0.71541", \
-                        "0.034246, 0.038132, 0.046915, 0.065498, 0.11540, 0.27509, 0.71551", \
-                        "0.058255, 0.063883, 0.076398, 0.10206, 0.15250, 0.28625, 0.71564", \
-                        "0.10489, 0.11343, 0.13189, 0.16834, 0.23756, 0.36857, 0.73433", \
-                        "0.19927, 0.21263, 0.24066, 0.29451, 0.39179, 0.57082, 0.91044");
+                    values ("0.017071, 0.020932, 0.030982, 0.057548, 0.12871, 0.31856, 0.82466", \
+                        "0.017784, 0.021226, 0.030796, 0.057624, 0.12876, 0.31867, 0.82461", \
+                        "0.024849, 0.027687, 0.035263, 0.058712, 0.12876, 0.31870, 0.82433", \
+                        "0.038819, 0.042772, 0.052043, 0.072592, 0.13271, 0.31853, 0.82459", \
+                        "0.064878, 0.070509, 0.083206, 0.11029, 0.16657, 0.32674, 0.82477", \
+                        "0.11524, 0.12362, 0.14185, 0.17927, 0.25344, 0.40217, 0.83741", \
+                        "0.21568, 0.22828, 0.25629, 0.31085, 0.41202, 0.60574, 0.99792");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012897, 0.014580, 0.018976, 0.030442, 0.060786, 0.14156, 0.35694", \
-                        "0.012662, 0.014335, 0.018750, 0.030255, 0.060701, 0.14153, 0.35693", \
-                        "0.012470, 0.014111, 0.018493, 0.030036, 0.060549, 0.14146, 0.35690", \
-                        "0.012589, 0.014181, 0.018442, 0.029862, 0.060318, 0.14131, 0.35684", \
-                        "0.014412, 0.015826, 0.019761, 0.030699, 0.060651, 0.14134, 0.35683", \
-                        "0.020399, 0.021548, 0.024959, 0.035011, 0.063653, 0.14295, 0.35753", \
-                        "0.035815, 0.036579, 0.039123, 0.047669, 0.074204, 0.15055, 0.36186");
+                    values ("0.014439, 0.016119, 0.020496, 0.031932, 0.062252, 0.14301, 0.35812", \
+                        "0.014192, 0.015870, 0.020277, 0.031788, 0.062181, 0.14298, 0.35812", \
+                        "0.013974, 0.015629, 0.020011, 0.031556, 0.062039, 0.14292, 0.35810", \
+                        "0.014035, 0.015629, 0.019909, 0.031350, 0.061838, 0.14280, 0.35805", \
+                        "0.015757, 0.017170, 0.021113, 0.032076, 0.062094, 0.14283, 0.35807", \
+                        "0.021560, 0.022709, 0.026115, 0.036158, 0.064847, 0.14427, 0.35874", \
+                        "0.036378, 0.037199, 0.039798, 0.048366, 0.074889, 0.15131, 0.36275");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00069847, -0.00087148, -0.0050592, -0.016391, -0.046625, -0.12730, -0.34292", \
-                        "0.00054938, -0.0010240, -0.0052284, -0.016513, -0.046717, -0.12741, -0.34297", \
-                        "0.00047729, -0.0010933, -0.0052976, -0.016571, -0.046763, -0.12743, -0.34301", \
-                        "0.00092193, -0.00071485, -0.0050259, -0.016406, -0.046681, -0.12743, -0.34298", \
-                        "0.0030064, 0.0012227, -0.0033880, -0.015232, -0.045975, -0.12706, -0.34283", \
-                        "0.0092116, 0.0072318, 0.0021539, -0.010652, -0.042790, -0.12521, -0.34189", \
-                        "0.025001, 0.022795, 0.017131, 0.0029859, -0.031708, -0.11774, -0.33769");
+                    values ("0.00067788, -0.00089889, -0.0051233, -0.016428, -0.046645, -0.12736, -0.34291", \
+                        "0.00052545, -0.0010420, -0.0052496, -0.016535, -0.046738, -0.12744, -0.34299", \
+                        "0.00045374, -0.0011204, -0.0053252, -0.016600, -0.046791, -0.12749, -0.34304", \
+                        "0.00082818, -0.00080151, -0.0050944, -0.016461, -0.046721, -0.12746, -0.34304", \
+                        "0.0027274, 0.00096438, -0.0036120, -0.015402, -0.046082, -0.12712, -0.34287", \
+                        "0.0085424, 0.0065892, 0.0015656, -0.011148, -0.043155, -0.12543, -0.34199", \
+                        "0.023579, 0.021406, 0.015798, 0.0017661, -0.032749, -0.11850, -0.33810");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054321, 0.065596, 0.094806, 0.17092, 0.37199, 0.90736, 2.3363", \
-                        "0.056814, 0.067984, 0.097275, 0.17381, 0.37540, 0.91105, 2.3401", \
-                        "0.063129, 0.074186, 0.10322, 0.17976, 0.38184, 0.91801, 2.3474", \
-                        "0.074506, 0.087415, 0.11787, 0.19376, 0.39569, 0.93230, 2.3622", \
-                        "0.097594, 0.11268, 0.14881, 0.23150, 0.43117, 0.96630, 2.3959", \
-                        "0.14984, 0.16812, 0.21108, 0.30821, 0.52421, 1.0527, 2.4771", \
-                        "0.25563, 0.27933, 0.33413, 0.45316, 0.70971, 1.2720, 2.6799");
+                    values ("0.062638, 0.074488, 0.10515, 0.18494, 0.39555, 0.95628, 2.4530", \
+                        "0.064966, 0.076810, 0.10765, 0.18787, 0.39894, 0.96001, 2.4568", \
+                        "0.071059, 0.082736, 0.11337, 0.19380, 0.40546, 0.96695, 2.4641", \
+                        "0.083335, 0.096543, 0.12761, 0.20742, 0.41913, 0.98115, 2.4787", \
+                        "0.10785, 0.12292, 0.15959, 0.24471, 0.45393, 1.0148, 2.5121", \
+                        "0.16327, 0.18112, 0.22395, 0.32281, 0.54603, 1.0999, 2.5927", \
+                        "0.27378, 0.29675, 0.35085, 0.47080, 0.73362, 1.3164, 2.7926");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015556, 0.018381, 0.025421, 0.043133, 0.089163, 0.21120, 0.53665", \
-                        "0.019677, 0.022321, 0.029233, 0.046931, 0.092976, 0.21500, 0.54042", \
-                        "0.025923, 0.029720, 0.038187, 0.056075, 0.10203, 0.22398, 0.54941", \
-                        "0.031164, 0.036779, 0.049336, 0.074777, 0.12342, 0.24502, 0.57022", \
-                        "0.030627, 0.038834, 0.057392, 0.095148, 0.16561, 0.29455, 0.61876", \
-                        "0.012043, 0.023801, 0.050848, 0.10669, 0.21110, 0.39555, 0.73294", \
-                        "-0.053684, -0.037201, 0.0012384, 0.082294, 0.23628, 0.50914, 0.97880");
+                    values ("0.018503, 0.021612, 0.029416, 0.049125, 0.10034, 0.23609, 0.59742", \
+                        "0.022471, 0.025457, 0.033180, 0.052886, 0.10412, 0.23986, 0.60129", \
+                        "0.029900, 0.033760, 0.042463, 0.061979, 0.11315, 0.24885, 0.61021", \
+                        "0.037058, 0.042695, 0.055535, 0.081939, 0.13443, 0.26983, 0.63107", \
+                        "0.039608, 0.047803, 0.066606, 0.10560, 0.17922, 0.31893, 0.67946", \
+                        "0.025695, 0.037440, 0.064756, 0.12208, 0.23062, 0.42463, 0.79259", \
+                        "-0.033129, -0.016632, 0.022131, 0.10496, 0.26471, 0.55063, 1.0463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047518, 0.062614, 0.10283, 0.21010, 0.49651, 1.2611, 3.3025", \
-                        "0.047517, 0.062530, 0.10287, 0.21030, 0.49653, 1.2610, 3.3026", \
-                        "0.048548, 0.063066, 0.10282, 0.21032, 0.49654, 1.2609, 3.3025", \
-                        "0.060977, 0.072804, 0.10819, 0.21058, 0.49658, 1.2611, 3.3024", \
-                        "0.082937, 0.096827, 0.13268, 0.22492, 0.49764, 1.2610, 3.3026", \
-                        "0.12128, 0.13626, 0.17512, 0.27535, 0.52748, 1.2620, 3.3024", \
-                        "0.20235, 0.21806, 0.25943, 0.36756, 0.63792, 1.3203, 3.3027");
+                    values ("0.057637, 0.073571, 0.11636, 0.22986, 0.53281, 1.3418, 3.5020", \
+                        "0.057577, 0.073645, 0.11609, 0.22982, 0.53281, 1.3418, 3.5022", \
+                        "0.058145, 0.073840, 0.11610, 0.22988, 0.53286, 1.3418, 3.5020", \
+                        "0.069515, 0.082619, 0.12079, 0.22976, 0.53282, 1.3417, 3.5021", \
+                        "0.093088, 0.10768, 0.14486, 0.24324, 0.53334, 1.3418, 3.5022", \
+                        "0.13398, 0.14912, 0.18908, 0.29373, 0.56171, 1.3422, 3.5021", \
+                        "0.21876, 0.23426, 0.27703, 0.38856, 0.67204, 1.3969, 3.5022");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013159, 0.016560, 0.025347, 0.048442, 0.11011, 0.27506, 0.71538", \
-                        "0.014378, 0.017274, 0.025385, 0.048415, 0.11016, 0.27500, 0.71534", \
-                        "0.021406, 0.024147, 0.030583, 0.050137, 0.11016, 0.27504, 0.71541", \
-                        "0.034246, 0.038132, 0.046915, 0.065498, 0.11540, 0.27509, 0.71551", \
-                        "0.058255, 0.063883, 0.076398, 0.10206, 0.15250, 0.28625, 0.71564", \
-                        "0.10489, 0.11343, 0.13189, 0.16834, 0.23756, 0.36857, 0.73433", \
-                        "0.19927, 0.21263, 0.24066, 0.29451, 0.39179, 0.57082, 0.91044");
+                    values ("0.017071, 0.020932, 0.030982, 0.057548, 0.12871, 0.31856, 0.82466", \
+                        "0.017784, 0.021226, 0.030796, 0.057624, 0.12876, 0.31867, 0.82461", \
+                        "0.024849, 0.027687, 0.035263, 0.058712, 0.12876, 0.31870, 0.82433", \
+                        "0.038819, 0.042772, 0.052043, 0.072592, 0.13271, 0.31853, 0.82459", \
+                        "0.064878, 0.070509, 0.083206, 0.11029, 0.16657, 0.32674, 0.82477", \
+                        "0.11524, 0.12362, 0.14185, 0.17927, 0.25344, 0.40217, 0.83741", \
+                        "0.21568, 0.22828, 0.25629, 0.31085, 0.41202, 0.60574, 0.99792");
                 }
             }
         }

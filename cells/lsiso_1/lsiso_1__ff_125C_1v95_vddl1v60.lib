@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0049266;
-            rise_capacitance : 0.0049288;
-            fall_capacitance : 0.0049244;
+            capacitance : 0.0049677;
+            rise_capacitance : 0.0049672;
+            fall_capacitance : 0.0049683;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0023313;
-            rise_capacitance : 0.0023280;
-            fall_capacitance : 0.0023346;
+            capacitance : 0.0024451;
+            rise_capacitance : 0.0024432;
+            fall_capacitance : 0.0024471;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.078171;
+            max_capacitance : 0.071830;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063220, 0.075183, 0.10552, 0.18272, 0.38447, 0.92017, 2.3493", \
-                        "0.068059, 0.079974, 0.11018, 0.18741, 0.38932, 0.92514, 2.3543", \
-                        "0.079075, 0.090665, 0.12054, 0.19773, 0.39996, 0.93614, 2.3654", \
-                        "0.099971, 0.11131, 0.14054, 0.21715, 0.41947, 0.95600, 2.3856", \
-                        "0.13586, 0.14714, 0.17583, 0.25127, 0.45268, 0.98922, 2.4191", \
-                        "0.19820, 0.21022, 0.23848, 0.31195, 0.51109, 1.0462, 2.4758", \
-                        "0.30417, 0.31710, 0.34573, 0.41738, 0.61300, 1.1444, 2.5718");
+                    values ("0.071501, 0.083832, 0.11515, 0.19557, 0.40658, 0.96748, 2.4642", \
+                        "0.076344, 0.088628, 0.11989, 0.20038, 0.41147, 0.97252, 2.4693", \
+                        "0.087236, 0.099363, 0.13037, 0.21100, 0.42247, 0.98371, 2.4806", \
+                        "0.10830, 0.12011, 0.15060, 0.23077, 0.44243, 1.0040, 2.5012", \
+                        "0.14452, 0.15617, 0.18602, 0.26514, 0.47606, 1.0377, 2.5351", \
+                        "0.20733, 0.21905, 0.24819, 0.32533, 0.53413, 1.0946, 2.5917", \
+                        "0.31219, 0.32438, 0.35336, 0.42855, 0.63377, 1.1907, 2.6859");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18970, 0.19554, 0.20843, 0.23476, 0.28876, 0.41364, 0.73906", \
-                        "0.19091, 0.19673, 0.20962, 0.23592, 0.28993, 0.41486, 0.74028", \
-                        "0.19936, 0.20518, 0.21802, 0.24431, 0.29831, 0.42325, 0.74854", \
-                        "0.22335, 0.22918, 0.24201, 0.26827, 0.32228, 0.44722, 0.77249", \
-                        "0.26293, 0.26873, 0.28156, 0.30783, 0.36186, 0.48678, 0.81218", \
-                        "0.31678, 0.32261, 0.33549, 0.36190, 0.41618, 0.54161, 0.86725", \
-                        "0.40242, 0.40832, 0.42135, 0.44807, 0.50289, 0.62892, 0.95540");
+                    values ("0.19703, 0.20294, 0.21626, 0.24414, 0.30270, 0.44036, 0.80011", \
+                        "0.19813, 0.20403, 0.21736, 0.24523, 0.30381, 0.44143, 0.80108", \
+                        "0.20621, 0.21213, 0.22540, 0.25326, 0.31183, 0.44950, 0.80935", \
+                        "0.22958, 0.23547, 0.24873, 0.27656, 0.33512, 0.47280, 0.83265", \
+                        "0.26678, 0.27263, 0.28589, 0.31371, 0.37229, 0.50996, 0.86975", \
+                        "0.31758, 0.32349, 0.33681, 0.36481, 0.42371, 0.56206, 0.92213", \
+                        "0.40058, 0.40658, 0.42010, 0.44852, 0.50816, 0.64714, 1.0082");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049115, 0.064104, 0.10387, 0.21040, 0.49654, 1.2610, 3.3025", \
-                        "0.049114, 0.064120, 0.10376, 0.21043, 0.49655, 1.2610, 3.3025", \
-                        "0.049180, 0.064178, 0.10394, 0.21034, 0.49645, 1.2609, 3.3024", \
-                        "0.050224, 0.064741, 0.10405, 0.21059, 0.49651, 1.2610, 3.3024", \
-                        "0.054725, 0.067938, 0.10537, 0.21073, 0.49662, 1.2610, 3.3024", \
-                        "0.063151, 0.075142, 0.10927, 0.21148, 0.49671, 1.2609, 3.3026", \
-                        "0.069773, 0.081488, 0.11420, 0.21260, 0.49730, 1.2614, 3.3028");
+                    values ("0.059093, 0.074754, 0.11676, 0.22988, 0.53274, 1.3418, 3.5021", \
+                        "0.059123, 0.074842, 0.11681, 0.22983, 0.53277, 1.3416, 3.5019", \
+                        "0.059116, 0.074864, 0.11697, 0.22977, 0.53281, 1.3418, 3.5021", \
+                        "0.060042, 0.075477, 0.11708, 0.23000, 0.53283, 1.3417, 3.5020", \
+                        "0.063376, 0.077879, 0.11824, 0.23038, 0.53279, 1.3418, 3.5021", \
+                        "0.070136, 0.083320, 0.12081, 0.23072, 0.53328, 1.3419, 3.5022", \
+                        "0.076194, 0.088778, 0.12474, 0.23144, 0.53322, 1.3423, 3.5023");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026599, 0.030705, 0.040516, 0.063415, 0.12013, 0.27694, 0.71400", \
-                        "0.026598, 0.030701, 0.040530, 0.063432, 0.12013, 0.27688, 0.71405", \
-                        "0.026603, 0.030724, 0.040533, 0.063443, 0.12014, 0.27687, 0.71387", \
-                        "0.026606, 0.030723, 0.040546, 0.063466, 0.12015, 0.27690, 0.71393", \
-                        "0.026708, 0.030815, 0.040623, 0.063505, 0.12017, 0.27694, 0.71389", \
-                        "0.026861, 0.031000, 0.040841, 0.063824, 0.12069, 0.27753, 0.71388", \
-                        "0.027425, 0.031597, 0.041519, 0.064628, 0.12169, 0.27858, 0.71546");
+                    values ("0.030106, 0.034506, 0.045243, 0.071125, 0.13658, 0.31739, 0.81749", \
+                        "0.030114, 0.034493, 0.045276, 0.071138, 0.13662, 0.31728, 0.81779", \
+                        "0.030107, 0.034502, 0.045261, 0.071142, 0.13658, 0.31729, 0.81787", \
+                        "0.030084, 0.034494, 0.045259, 0.071124, 0.13658, 0.31738, 0.81788", \
+                        "0.030138, 0.034536, 0.045290, 0.071141, 0.13657, 0.31739, 0.81770", \
+                        "0.030402, 0.034825, 0.045627, 0.071555, 0.13724, 0.31812, 0.81796", \
+                        "0.031110, 0.035569, 0.046495, 0.072631, 0.13852, 0.31931, 0.81935");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032259, 0.033992, 0.038502, 0.050096, 0.080660, 0.16156, 0.37678", \
-                        "0.032289, 0.033999, 0.038485, 0.050085, 0.080564, 0.16143, 0.37683", \
-                        "0.032876, 0.034545, 0.038971, 0.050589, 0.081092, 0.16201, 0.37744", \
-                        "0.035135, 0.036743, 0.041062, 0.052578, 0.083113, 0.16407, 0.37959", \
-                        "0.040832, 0.042368, 0.046549, 0.057859, 0.088250, 0.16924, 0.38479", \
-                        "0.053450, 0.054903, 0.058905, 0.069915, 0.099946, 0.18073, 0.39629", \
-                        "0.079489, 0.080880, 0.084731, 0.095466, 0.12495, 0.20513, 0.42048");
+                    values ("0.029409, 0.031109, 0.035544, 0.047063, 0.077441, 0.15823, 0.37335", \
+                        "0.029409, 0.031104, 0.035535, 0.047069, 0.077463, 0.15826, 0.37339", \
+                        "0.029995, 0.031657, 0.036052, 0.047596, 0.078045, 0.15888, 0.37403", \
+                        "0.032136, 0.033743, 0.038053, 0.049537, 0.080012, 0.16091, 0.37610", \
+                        "0.037449, 0.038986, 0.043161, 0.054464, 0.084831, 0.16575, 0.38101", \
+                        "0.049203, 0.050666, 0.054679, 0.065697, 0.095744, 0.17648, 0.39177", \
+                        "0.073494, 0.074892, 0.078790, 0.089528, 0.11902, 0.19922, 0.41439");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051668, 0.050051, 0.045844, 0.034665, 0.0045181, -0.076187, -0.29177", \
-                        "0.050547, 0.048927, 0.044716, 0.033509, 0.0033695, -0.077325, -0.29290", \
-                        "0.049658, 0.048036, 0.043803, 0.032594, 0.0024568, -0.078238, -0.29381", \
-                        "0.049709, 0.048073, 0.043836, 0.032611, 0.0024603, -0.078226, -0.29379", \
-                        "0.051257, 0.049614, 0.045364, 0.034136, 0.0040029, -0.076652, -0.29223", \
-                        "0.054590, 0.052945, 0.048693, 0.037443, 0.0073196, -0.073354, -0.28890", \
-                        "0.063471, 0.061814, 0.057531, 0.046291, 0.016159, -0.064500, -0.28006");
+                    values ("0.047435, 0.045830, 0.041621, 0.030395, 0.00022618, -0.080500, -0.29608", \
+                        "0.046418, 0.044807, 0.040594, 0.029364, -0.00080092, -0.081520, -0.29710", \
+                        "0.045534, 0.043920, 0.039691, 0.028453, -0.0017153, -0.082426, -0.29800", \
+                        "0.045567, 0.043946, 0.039710, 0.028468, -0.0017017, -0.082409, -0.29798", \
+                        "0.046845, 0.045218, 0.040975, 0.029714, -0.00044694, -0.081142, -0.29669", \
+                        "0.049806, 0.048175, 0.043920, 0.032657, 0.0024942, -0.078197, -0.29375", \
+                        "0.058285, 0.056647, 0.052381, 0.041125, 0.010989, -0.069683, -0.28524");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063220, 0.075183, 0.10552, 0.18272, 0.38447, 0.92017, 2.3493", \
-                        "0.068059, 0.079974, 0.11018, 0.18741, 0.38932, 0.92514, 2.3543", \
-                        "0.079075, 0.090665, 0.12054, 0.19773, 0.39996, 0.93614, 2.3654", \
-                        "0.099971, 0.11131, 0.14054, 0.21715, 0.41947, 0.95600, 2.3856", \
-                        "0.13586, 0.14714, 0.17583, 0.25127, 0.45268, 0.98922, 2.4191", \
-                        "0.19820, 0.21022, 0.23848, 0.31195, 0.51109, 1.0462, 2.4758", \
-                        "0.30417, 0.31710, 0.34573, 0.41738, 0.61300, 1.1444, 2.5718");
+                    values ("0.071501, 0.083832, 0.11515, 0.19557, 0.40658, 0.96748, 2.4642", \
+                        "0.076344, 0.088628, 0.11989, 0.20038, 0.41147, 0.97252, 2.4693", \
+                        "0.087236, 0.099363, 0.13037, 0.21100, 0.42247, 0.98371, 2.4806", \
+                        "0.10830, 0.12011, 0.15060, 0.23077, 0.44243, 1.0040, 2.5012", \
+                        "0.14452, 0.15617, 0.18602, 0.26514, 0.47606, 1.0377, 2.5351", \
+                        "0.20733, 0.21905, 0.24819, 0.32533, 0.53413, 1.0946, 2.5917", \
+                        "0.31219, 0.32438, 0.35336, 0.42855, 0.63377, 1.1907, 2.6859");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18970, 0.19554, 0.20843, 0.23476, 0.28876, 0.41364, 0.73906", \
-                        "0.19091, 0.19673, 0.20962, 0.23592, 0.28993, 0.41486, 0.74028", \
-                        "0.19936, 0.20518, 0.21802, 0.24431, 0.29831, 0.42325, 0.74854", \
-                        "0.22335, 0.22918, 0.24201, 0.26827, 0.32228, 0.44722, 0.77249", \
-                        "0.26293, 0.26873, 0.28156, 0.30783, 0.36186, 0.48678, 0.81218", \
-                        "0.31678, 0.32261, 0.33549, 0.36190, 0.41618, 0.54161, 0.86725", \
-                        "0.40242, 0.40832, 0.42135, 0.44807, 0.50289, 0.62892, 0.95540");
+                    values ("0.19703, 0.20294, 0.21626, 0.24414, 0.30270, 0.44036, 0.80011", \
+                        "0.19813, 0.20403, 0.21736, 0.24523, 0.30381, 0.44143, 0.80108", \
+                        "0.20621, 0.21213, 0.22540, 0.25326, 0.31183, 0.44950, 0.80935", \
+                        "0.22958, 0.23547, 0.24873, 0.27656, 0.33512, 0.47280, 0.83265", \
+                        "0.26678, 0.27263, 0.28589, 0.31371, 0.37229, 0.50996, 0.86975", \
+                        "0.31758, 0.32349, 0.33681, 0.36481, 0.42371, 0.56206, 0.92213", \
+                        "0.40058, 0.40658, 0.42010, 0.44852, 0.50816, 0.64714, 1.0082");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049115, 0.064104, 0.10387, 0.21040, 0.49654, 1.2610, 3.3025", \
-                        "0.049114, 0.064120, 0.10376, 0.21043, 0.49655, 1.2610, 3.3025", \
-                        "0.049180, 0.064178, 0.10394, 0.21034, 0.49645, 1.2609, 3.3024", \
-                        "0.050224, 0.064741, 0.10405, 0.21059, 0.49651, 1.2610, 3.3024", \
-                        "0.054725, 0.067938, 0.10537, 0.21073, 0.49662, 1.2610, 3.3024", \
-                        "0.063151, 0.075142, 0.10927, 0.21148, 0.49671, 1.2609, 3.3026", \
-                        "0.069773, 0.081488, 0.11420, 0.21260, 0.49730, 1.2614, 3.3028");
+                    values ("0.059093, 0.074754, 0.11676, 0.22988, 0.53274, 1.3418, 3.5021", \
+                        "0.059123, 0.074842, 0.11681, 0.22983, 0.53277, 1.3416, 3.5019", \
+                        "0.059116, 0.074864, 0.11697, 0.22977, 0.53281, 1.3418, 3.5021", \
+                        "0.060042, 0.075477, 0.11708, 0.23000, 0.53283, 1.3417, 3.5020", \
+                        "0.063376, 0.077879, 0.11824, 0.23038, 0.53279, 1.3418, 3.5021", \
+                        "0.070136, 0.083320, 0.12081, 0.23072, 0.53328, 1.3419, 3.5022", \
+                        "0.076194, 0.088778, 0.12474, 0.23144, 0.53322, 1.3423, 3.5023");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026599, 0.030705, 0.040516, 0.063415, 0.12013, 0.27694, 0.71400", \
-                        "0.026598, 0.030701, 0.040530, 0.063432, 0.12013, 0.27688, 0.71405", \
-                        "0.026603, 0.030724, 0.040533, 0.063443, 0.12014, 0.27687, 0.71387", \
-                        "0.026606, 0.030723, 0.040546, 0.063466, 0.12015, 0.27690, 0.71393", \
-                        "0.026708, 0.030815, 0.040623, 0.063505, 0.12017, 0.27694, 0.71389", \
-                        "0.026861, 0.031000, 0.040841, 0.063824, 0.12069, 0.27753, 0.71388", \
-                        "0.027425, 0.031597, 0.041519, 0.064628, 0.12169, 0.27858, 0.71546");
+                    values ("0.030106, 0.034506, 0.045243, 0.071125, 0.13658, 0.31739, 0.81749", \
+                        "0.030114, 0.034493, 0.045276, 0.071138, 0.13662, 0.31728, 0.81779", \
+                        "0.030107, 0.034502, 0.045261, 0.071142, 0.13658, 0.31729, 0.81787", \
+                        "0.030084, 0.034494, 0.045259, 0.071124, 0.13658, 0.31738, 0.81788", \
+                        "0.030138, 0.034536, 0.045290, 0.071141, 0.13657, 0.31739, 0.81770", \
+                        "0.030402, 0.034825, 0.045627, 0.071555, 0.13724, 0.31812, 0.81796", \
+                        "0.031110, 0.035569, 0.046495, 0.072631, 0.13852, 0.31931, 0.81935");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054259, 0.065518, 0.094717, 0.17081, 0.37190, 0.90726, 2.3362", \
-                        "0.056741, 0.067909, 0.097199, 0.17373, 0.37530, 0.91098, 2.3401", \
-                        "0.063098, 0.074127, 0.10317, 0.17971, 0.38178, 0.91792, 2.3473", \
-                        "0.074490, 0.087382, 0.11784, 0.19371, 0.39563, 0.93223, 2.3621", \
-                        "0.097587, 0.11267, 0.14879, 0.23146, 0.43111, 0.96624, 2.3958", \
-                        "0.14983, 0.16811, 0.21107, 0.30819, 0.52417, 1.0527, 2.4771", \
-                        "0.25562, 0.27933, 0.33412, 0.45315, 0.70969, 1.2720, 2.6799");
+                    values ("0.062557, 0.074399, 0.10505, 0.18484, 0.39546, 0.95620, 2.4529", \
+                        "0.064890, 0.076701, 0.10756, 0.18779, 0.39885, 0.95990, 2.4567", \
+                        "0.070984, 0.082676, 0.11330, 0.19373, 0.40537, 0.96685, 2.4640", \
+                        "0.083300, 0.096506, 0.12756, 0.20736, 0.41908, 0.98110, 2.4787", \
+                        "0.10784, 0.12291, 0.15957, 0.24468, 0.45392, 1.0148, 2.5121", \
+                        "0.16326, 0.18111, 0.22394, 0.32278, 0.54600, 1.0999, 2.5926", \
+                        "0.27377, 0.29674, 0.35084, 0.47078, 0.73360, 1.3163, 2.7926");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015571, 0.018397, 0.025437, 0.043145, 0.089168, 0.21124, 0.53665", \
-                        "0.019690, 0.022335, 0.029248, 0.046944, 0.092985, 0.21503, 0.54043", \
-                        "0.025943, 0.029741, 0.038213, 0.056084, 0.10204, 0.22398, 0.54942", \
-                        "0.031182, 0.036799, 0.049352, 0.074786, 0.12343, 0.24502, 0.57027", \
-                        "0.030639, 0.038844, 0.057403, 0.095157, 0.16562, 0.29455, 0.61876", \
-                        "0.012066, 0.023801, 0.050851, 0.10669, 0.21110, 0.39555, 0.73294", \
-                        "-0.053696, -0.037213, 0.0012317, 0.082294, 0.23628, 0.50914, 0.97880");
+                    values ("0.018516, 0.021625, 0.029429, 0.049134, 0.10035, 0.23609, 0.59738", \
+                        "0.022483, 0.025470, 0.033193, 0.052895, 0.10413, 0.23986, 0.60129", \
+                        "0.029911, 0.033771, 0.042476, 0.061987, 0.11315, 0.24885, 0.61022", \
+                        "0.037077, 0.042717, 0.055549, 0.081946, 0.13445, 0.26983, 0.63107", \
+                        "0.039615, 0.047810, 0.066613, 0.10561, 0.17924, 0.31893, 0.67946", \
+                        "0.025694, 0.037439, 0.064756, 0.12208, 0.23062, 0.42463, 0.79259", \
+                        "-0.033141, -0.016640, 0.022126, 0.10495, 0.26471, 0.55063, 1.0463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047472, 0.062576, 0.10278, 0.21016, 0.49648, 1.2610, 3.3024", \
-                        "0.047504, 0.062506, 0.10284, 0.21015, 0.49651, 1.2610, 3.3024", \
-                        "0.048521, 0.063014, 0.10285, 0.20997, 0.49651, 1.2610, 3.3025", \
-                        "0.060968, 0.072798, 0.10817, 0.21055, 0.49643, 1.2610, 3.3023", \
-                        "0.082865, 0.096806, 0.13265, 0.22497, 0.49758, 1.2609, 3.3025", \
-                        "0.12129, 0.13626, 0.17510, 0.27532, 0.52744, 1.2618, 3.3023", \
-                        "0.20234, 0.21806, 0.25943, 0.36754, 0.63788, 1.3202, 3.3027");
+                    values ("0.057601, 0.073527, 0.11632, 0.22975, 0.53278, 1.3417, 3.5020", \
+                        "0.057544, 0.073553, 0.11612, 0.22986, 0.53275, 1.3418, 3.5021", \
+                        "0.058123, 0.073803, 0.11611, 0.22985, 0.53277, 1.3417, 3.5021", \
+                        "0.069537, 0.082602, 0.12063, 0.22978, 0.53276, 1.3417, 3.5021", \
+                        "0.093089, 0.10766, 0.14484, 0.24321, 0.53336, 1.3418, 3.5022", \
+                        "0.13399, 0.14912, 0.18907, 0.29371, 0.56167, 1.3421, 3.5021", \
+                        "0.21875, 0.23427, 0.27702, 0.38854, 0.67200, 1.3968, 3.5021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013162, 0.016543, 0.025338, 0.048426, 0.11009, 0.27514, 0.71540", \
-                        "0.014371, 0.017260, 0.025373, 0.048405, 0.11015, 0.27499, 0.71533", \
-                        "0.021395, 0.024121, 0.030570, 0.050129, 0.11015, 0.27503, 0.71541", \
-                        "0.034214, 0.038117, 0.046894, 0.065485, 0.11542, 0.27509, 0.71545", \
-                        "0.058216, 0.063850, 0.076374, 0.10205, 0.15249, 0.28624, 0.71564", \
-                        "0.10485, 0.11340, 0.13186, 0.16832, 0.23756, 0.36857, 0.73433", \
-                        "0.19923, 0.21259, 0.24063, 0.29449, 0.39178, 0.57082, 0.91044");
+                    values ("0.017077, 0.020930, 0.030969, 0.057537, 0.12873, 0.31855, 0.82462", \
+                        "0.017777, 0.021215, 0.030755, 0.057610, 0.12875, 0.31866, 0.82461", \
+                        "0.024830, 0.027672, 0.035244, 0.058702, 0.12876, 0.31858, 0.82441", \
+                        "0.038800, 0.042743, 0.052019, 0.072640, 0.13268, 0.31860, 0.82459", \
+                        "0.064849, 0.070481, 0.083185, 0.11028, 0.16656, 0.32673, 0.82479", \
+                        "0.11521, 0.12359, 0.14183, 0.17926, 0.25343, 0.40218, 0.83740", \
+                        "0.21565, 0.22825, 0.25627, 0.31083, 0.41202, 0.60574, 0.99792");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012870, 0.014553, 0.018949, 0.030414, 0.060758, 0.14153, 0.35691", \
-                        "0.012635, 0.014308, 0.018723, 0.030255, 0.060674, 0.14150, 0.35690", \
-                        "0.012441, 0.014083, 0.018466, 0.029998, 0.060522, 0.14142, 0.35688", \
-                        "0.012560, 0.014153, 0.018414, 0.029846, 0.060300, 0.14129, 0.35682", \
-                        "0.014385, 0.015794, 0.019733, 0.030672, 0.060624, 0.14132, 0.35681", \
-                        "0.020373, 0.021520, 0.024932, 0.034985, 0.063627, 0.14293, 0.35750", \
-                        "0.035789, 0.036553, 0.039097, 0.047643, 0.074178, 0.15052, 0.36184");
+                    values ("0.014413, 0.016093, 0.020469, 0.031906, 0.062225, 0.14299, 0.35810", \
+                        "0.014165, 0.015844, 0.020250, 0.031762, 0.062155, 0.14296, 0.35809", \
+                        "0.013947, 0.015602, 0.019983, 0.031529, 0.062013, 0.14289, 0.35807", \
+                        "0.014008, 0.015602, 0.019882, 0.031324, 0.061811, 0.14277, 0.35803", \
+                        "0.015730, 0.017144, 0.021087, 0.032050, 0.062068, 0.14280, 0.35805", \
+                        "0.021534, 0.022682, 0.026089, 0.036132, 0.064821, 0.14424, 0.35872", \
+                        "0.036352, 0.037173, 0.039772, 0.048341, 0.074864, 0.15128, 0.36272");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00072898, -0.00084102, -0.0050336, -0.016376, -0.046594, -0.12725, -0.34287", \
-                        "0.00055681, -0.00098442, -0.0051980, -0.016483, -0.046686, -0.12745, -0.34293", \
-                        "0.00050711, -0.0010634, -0.0052603, -0.016538, -0.046721, -0.12740, -0.34298", \
-                        "0.00095040, -0.00069553, -0.0049967, -0.016372, -0.046647, -0.12740, -0.34297", \
-                        "0.0030336, 0.0012503, -0.0033578, -0.015203, -0.045945, -0.12703, -0.34280", \
-                        "0.0092389, 0.0072593, 0.0021809, -0.010623, -0.042760, -0.12518, -0.34185", \
-                        "0.025028, 0.022822, 0.017159, 0.0030147, -0.031679, -0.11771, -0.33765");
+                    values ("0.00070678, -0.00086992, -0.0050943, -0.016399, -0.046616, -0.12733, -0.34287", \
+                        "0.00055458, -0.0010130, -0.0052206, -0.016506, -0.046709, -0.12741, -0.34296", \
+                        "0.00048242, -0.0010919, -0.0052964, -0.016571, -0.046761, -0.12746, -0.34301", \
+                        "0.00085589, -0.00077371, -0.0050664, -0.016433, -0.046691, -0.12743, -0.34300", \
+                        "0.0027541, 0.00099152, -0.0035843, -0.015374, -0.046053, -0.12709, -0.34284", \
+                        "0.0085692, 0.0066162, 0.0015930, -0.011120, -0.043126, -0.12540, -0.34196", \
+                        "0.023606, 0.021433, 0.015826, 0.0017943, -0.032720, -0.11847, -0.33807");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054259, 0.065518, 0.094717, 0.17081, 0.37190, 0.90726, 2.3362", \
-                        "0.056741, 0.067909, 0.097199, 0.17373, 0.37530, 0.91098, 2.3401", \
-                        "0.063098, 0.074127, 0.10317, 0.17971, 0.38178, 0.91792, 2.3473", \
-                        "0.074490, 0.087382, 0.11784, 0.19371, 0.39563, 0.93223, 2.3621", \
-                        "0.097587, 0.11267, 0.14879, 0.23146, 0.43111, 0.96624, 2.3958", \
-                        "0.14983, 0.16811, 0.21107, 0.30819, 0.52417, 1.0527, 2.4771", \
-                        "0.25562, 0.27933, 0.33412, 0.45315, 0.70969, 1.2720, 2.6799");
+                    values ("0.062557, 0.074399, 0.10505, 0.18484, 0.39546, 0.95620, 2.4529", \
+                        "0.064890, 0.076701, 0.10756, 0.18779, 0.39885, 0.95990, 2.4567", \
+                        "0.070984, 0.082676, 0.11330, 0.19373, 0.40537, 0.96685, 2.4640", \
+                        "0.083300, 0.096506, 0.12756, 0.20736, 0.41908, 0.98110, 2.4787", \
+                        "0.10784, 0.12291, 0.15957, 0.24468, 0.45392, 1.0148, 2.5121", \
+                        "0.16326, 0.18111, 0.22394, 0.32278, 0.54600, 1.0999, 2.5926", \
+                        "0.27377, 0.29674, 0.35084, 0.47078, 0.73360, 1.3163, 2.7926");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015571, 0.018397, 0.025437, 0.043145, 0.089168, 0.21124, 0.53665", \
-                        "0.019690, 0.022335, 0.029248, 0.046944, 0.092985, 0.21503, 0.54043", \
-                        "0.025943, 0.029741, 0.038213, 0.056084, 0.10204, 0.22398, 0.54942", \
-                        "0.031182, 0.036799, 0.049352, 0.074786, 0.12343, 0.24502, 0.57027", \
-                        "0.030639, 0.038844, 0.057403, 0.095157, 0.16562, 0.29455, 0.61876", \
-                        "0.012066, 0.023801, 0.050851, 0.10669, 0.21110, 0.39555, 0.73294", \
-                        "-0.053696, -0.037213, 0.0012317, 0.082294, 0.23628, 0.50914, 0.97880");
+                    values ("0.018516, 0.021625, 0.029429, 0.049134, 0.10035, 0.23609, 0.59738", \
+                        "0.022483, 0.025470, 0.033193, 0.052895, 0.10413, 0.23986, 0.60129", \
+                        "0.029911, 0.033771, 0.042476, 0.061987, 0.11315, 0.24885, 0.61022", \
+                        "0.037077, 0.042717, 0.055549, 0.081946, 0.13445, 0.26983, 0.63107", \
+                        "0.039615, 0.047810, 0.066613, 0.10561, 0.17924, 0.31893, 0.67946", \
+                        "0.025694, 0.037439, 0.064756, 0.12208, 0.23062, 0.42463, 0.79259", \
+                        "-0.033141, -0.016640, 0.022126, 0.10495, 0.26471, 0.55063, 1.0463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047472, 0.062576, 0.10278, 0.21016, 0.49648, 1.2610, 3.3024", \
-                        "0.047504, 0.062506, 0.10284, 0.21015, 0.49651, 1.2610, 3.3024", \
-                        "0.048521, 0.063014, 0.10285, 0.20997, 0.49651, 1.2610, 3.3025", \
-                        "0.060968, 0.072798, 0.10817, 0.21055, 0.49643, 1.2610, 3.3023", \
-                        "0.082865, 0.096806, 0.13265, 0.22497, 0.49758, 1.2609, 3.3025", \
-                        "0.12129, 0.13626, 0.17510, 0.27532, 0.52744, 1.2618, 3.3023", \
-                        "0.20234, 0.21806, 0.25943, 0.36754, 0.63788, 1.3202, 3.3027");
+                    values ("0.057601, 0.073527, 0.11632, 0.22975, 0.53278, 1.3417, 3.5020", \
+                        "0.057544, 0.073553, 0.11612, 0.22986, 0.53275, 1.3418, 3.5021", \
+                        "0.058123, 0.073803, 0.11611, 0.22985, 0.53277, 1.3417, 3.5021", \
+                        "0.069537, 0.082602, 0.12063, 0.22978, 0.53276, 1.3417, 3.5021", \
+                        "0.093089, 0.10766, 0.14484, 0.24321, 0.53336, 1.3418, 3.5022", \
+                        "0.13399, 0.14912, 0.18907, 0.29371, 0.56167, 1.3421, 3.5021", \
+                        "0.21875, 0.23427, 0.27702, 0.38854, 0.67200, 1.3968, 3.5021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013162, 0.016543, 0.025338, 0.048426, 0.11009, 0.27514, 0.71540", \
-                        "0.014371, 0.017260, 0.025373, 0.048405, 0.11015, 0.27499, 0.71533", \
-                        "0.021395, 0.024121, 0.030570, 0.050129, 0.11015, 0.27503, 0.71541", \
-                        "0.034214, 0.038117, 0.046894, 0.065485, 0.11542, 0.27509, 0.71545", \
-                        "0.058216, 0.063850, 0.076374, 0.10205, 0.15249, 0.28624, 0.71564", \
-                        "0.10485, 0.11340, 0.13186, 0.16832, 0.23756, 0.36857, 0.73433", \
-                        "0.19923, 0.21259, 0.24063, 0.29449, 0.39178, 0.57082, 0.91044");
+                    values ("0.017077, 0.020930, 0.030969, 0.057537, 0.12873, 0.31855, 0.82462", \
+                        "0.017777, 0.021215, 0.030755, 0.057610, 0.12875, 0.31866, 0.82461", \
+                        "0.024830, 0.027672, 0.035244, 0.058702, 0.12876, 0.31858, 0.82441", \
+                        "0.038800, 0.042743, 0.052019, 0.072640, 0.13268, 0.31860, 0.82459", \
+                        "0.064849, 0.070481, 0.083185, 0.11028, 0.16656, 0.32673, 0.82479", \
+                        "0.11521, 0.12359, 0.14183, 0.17926, 0.25343, 0.40218, 0.83740", \
+                        "0.21565, 0.22825, 0.25627, 0.31083, 0.41202, 0.60574, 0.99792");
                 }
             }
         }

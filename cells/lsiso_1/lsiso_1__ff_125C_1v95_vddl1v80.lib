@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0049594;
-            rise_capacitance : 0.0049572;
-            fall_capacitance : 0.0049615;
+            capacitance : 0.0050047;
+            rise_capacitance : 0.0050049;
+            fall_capacitance : 0.0050045;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0023325;
-            rise_capacitance : 0.0023307;
-            fall_capacitance : 0.0023343;
+            capacitance : 0.0024451;
+            rise_capacitance : 0.0024432;
+            fall_capacitance : 0.0024471;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.078172;
+            max_capacitance : 0.071830;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059566, 0.071533, 0.10179, 0.17882, 0.38037, 0.91597, 2.3450", \
-                        "0.063631, 0.075456, 0.10561, 0.18280, 0.38456, 0.92033, 2.3495", \
-                        "0.071855, 0.083441, 0.11331, 0.19051, 0.39274, 0.92883, 2.3580", \
-                        "0.084877, 0.096266, 0.12565, 0.20234, 0.40468, 0.94120, 2.3707", \
-                        "0.10310, 0.11439, 0.14322, 0.21893, 0.42058, 0.95722, 2.3870", \
-                        "0.12622, 0.13826, 0.16675, 0.24061, 0.44019, 0.97572, 2.4055", \
-                        "0.14825, 0.16150, 0.19053, 0.26225, 0.45815, 0.99003, 2.4179");
+                    values ("0.067847, 0.080203, 0.11141, 0.19169, 0.40252, 0.96339, 2.4602", \
+                        "0.071883, 0.084197, 0.11538, 0.19581, 0.40682, 0.96781, 2.4646", \
+                        "0.080136, 0.092251, 0.12329, 0.20383, 0.41528, 0.97649, 2.4733", \
+                        "0.093285, 0.10521, 0.13588, 0.21611, 0.42775, 0.98933, 2.4864", \
+                        "0.11196, 0.12370, 0.15373, 0.23314, 0.44425, 1.0060, 2.5033", \
+                        "0.13620, 0.14815, 0.17759, 0.25508, 0.46439, 1.0252, 2.5224", \
+                        "0.16032, 0.17301, 0.20228, 0.27750, 0.48308, 1.0405, 2.5359");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17627, 0.18211, 0.19502, 0.22132, 0.27531, 0.40021, 0.72564", \
-                        "0.17676, 0.18258, 0.19547, 0.22175, 0.27577, 0.40069, 0.72607", \
-                        "0.18445, 0.19027, 0.20312, 0.22938, 0.28338, 0.40832, 0.73362", \
-                        "0.20446, 0.21028, 0.22311, 0.24935, 0.30336, 0.42829, 0.75366", \
-                        "0.23477, 0.24061, 0.25348, 0.27980, 0.33386, 0.45883, 0.78417", \
-                        "0.28197, 0.28783, 0.30073, 0.32717, 0.38155, 0.50713, 0.83296", \
-                        "0.37533, 0.38145, 0.39494, 0.42257, 0.47911, 0.60707, 0.93398");
+                    values ("0.18476, 0.19068, 0.20401, 0.23189, 0.29044, 0.42806, 0.78790", \
+                        "0.18504, 0.19095, 0.20427, 0.23214, 0.29070, 0.42836, 0.78807", \
+                        "0.19231, 0.19820, 0.21147, 0.23932, 0.29788, 0.43552, 0.79524", \
+                        "0.21140, 0.21731, 0.23054, 0.25836, 0.31691, 0.45458, 0.81446", \
+                        "0.24022, 0.24612, 0.25945, 0.28731, 0.34591, 0.48361, 0.84331", \
+                        "0.28603, 0.29197, 0.30532, 0.33339, 0.39242, 0.53092, 0.89115", \
+                        "0.37860, 0.38485, 0.39890, 0.42847, 0.49010, 0.63126, 0.99291");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048788, 0.063756, 0.10375, 0.21046, 0.49639, 1.2609, 3.3025", \
-                        "0.048814, 0.063823, 0.10373, 0.21029, 0.49647, 1.2609, 3.3024", \
-                        "0.048863, 0.063767, 0.10380, 0.21049, 0.49651, 1.2610, 3.3024", \
-                        "0.050064, 0.064644, 0.10406, 0.21052, 0.49653, 1.2609, 3.3025", \
-                        "0.053757, 0.067317, 0.10523, 0.21102, 0.49660, 1.2610, 3.3024", \
-                        "0.062224, 0.074472, 0.10883, 0.21142, 0.49678, 1.2612, 3.3023", \
-                        "0.071624, 0.082911, 0.11509, 0.21269, 0.49726, 1.2613, 3.3027");
+                    values ("0.058839, 0.074645, 0.11678, 0.22986, 0.53279, 1.3417, 3.5020", \
+                        "0.058836, 0.074644, 0.11678, 0.22973, 0.53277, 1.3416, 3.5019", \
+                        "0.058848, 0.074713, 0.11674, 0.22993, 0.53276, 1.3417, 3.5021", \
+                        "0.059975, 0.075526, 0.11709, 0.22990, 0.53280, 1.3417, 3.5021", \
+                        "0.062969, 0.077661, 0.11832, 0.23048, 0.53280, 1.3416, 3.5021", \
+                        "0.070204, 0.083496, 0.12109, 0.23074, 0.53324, 1.3418, 3.5021", \
+                        "0.078673, 0.091141, 0.12651, 0.23188, 0.53360, 1.3424, 3.5023");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026561, 0.030679, 0.040474, 0.063395, 0.12009, 0.27691, 0.71398", \
-                        "0.026565, 0.030673, 0.040499, 0.063402, 0.12012, 0.27691, 0.71403", \
-                        "0.026567, 0.030683, 0.040526, 0.063432, 0.12013, 0.27689, 0.71388", \
-                        "0.026576, 0.030691, 0.040540, 0.063447, 0.12013, 0.27693, 0.71376", \
-                        "0.026951, 0.031055, 0.040841, 0.063661, 0.12021, 0.27692, 0.71404", \
-                        "0.026950, 0.031089, 0.040975, 0.063974, 0.12087, 0.27793, 0.71414", \
-                        "0.028952, 0.033234, 0.043482, 0.067160, 0.12495, 0.28136, 0.71637");
+                    values ("0.030099, 0.034461, 0.045226, 0.071115, 0.13659, 0.31728, 0.81790", \
+                        "0.030090, 0.034472, 0.045244, 0.071132, 0.13661, 0.31729, 0.81771", \
+                        "0.030084, 0.034493, 0.045231, 0.071134, 0.13663, 0.31727, 0.81769", \
+                        "0.030079, 0.034486, 0.045232, 0.071140, 0.13668, 0.31743, 0.81790", \
+                        "0.030462, 0.034848, 0.045541, 0.071344, 0.13666, 0.31735, 0.81762", \
+                        "0.030558, 0.034982, 0.045788, 0.071773, 0.13753, 0.31855, 0.81782", \
+                        "0.033016, 0.037640, 0.048879, 0.075639, 0.14230, 0.32239, 0.81999");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031831, 0.033581, 0.038084, 0.049653, 0.080078, 0.16091, 0.37629", \
-                        "0.031843, 0.033563, 0.038047, 0.049652, 0.080104, 0.16097, 0.37636", \
-                        "0.032434, 0.034103, 0.038549, 0.050154, 0.080686, 0.16157, 0.37701", \
-                        "0.034803, 0.036409, 0.040747, 0.052289, 0.082825, 0.16378, 0.37930", \
-                        "0.041207, 0.042749, 0.046949, 0.058309, 0.088738, 0.16972, 0.38527", \
-                        "0.056258, 0.057711, 0.061735, 0.072800, 0.10293, 0.18376, 0.39933", \
-                        "0.089220, 0.090592, 0.094446, 0.10517, 0.13469, 0.21497, 0.43044");
+                    values ("0.028959, 0.030670, 0.035101, 0.046598, 0.076953, 0.15773, 0.37286", \
+                        "0.028956, 0.030654, 0.035084, 0.046604, 0.076989, 0.15778, 0.37291", \
+                        "0.029586, 0.031252, 0.035656, 0.047203, 0.077643, 0.15847, 0.37362", \
+                        "0.031852, 0.033467, 0.037788, 0.049290, 0.079769, 0.16065, 0.37585", \
+                        "0.037878, 0.039426, 0.043625, 0.054967, 0.085368, 0.16628, 0.38154", \
+                        "0.052076, 0.053546, 0.057581, 0.068647, 0.098776, 0.17956, 0.39490", \
+                        "0.083434, 0.084846, 0.088721, 0.099430, 0.12895, 0.20922, 0.42451");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054640, 0.053027, 0.048831, 0.037646, 0.0074916, -0.073205, -0.28875", \
-                        "0.053313, 0.051703, 0.047487, 0.036283, 0.0061507, -0.074548, -0.29012", \
-                        "0.052494, 0.050865, 0.046633, 0.035427, 0.0052784, -0.075416, -0.29098", \
-                        "0.053102, 0.051466, 0.047222, 0.035993, 0.0058511, -0.074841, -0.29041", \
-                        "0.055260, 0.053615, 0.049356, 0.038115, 0.0079841, -0.072669, -0.28823", \
-                        "0.060971, 0.059322, 0.055070, 0.043807, 0.013678, -0.066991, -0.28249", \
-                        "0.079842, 0.078164, 0.073840, 0.062546, 0.032407, -0.048266, -0.26381");
+                    values ("0.050476, 0.048875, 0.044668, 0.033442, 0.0032722, -0.077454, -0.29304", \
+                        "0.049251, 0.047649, 0.043435, 0.032203, 0.0020327, -0.078679, -0.29426", \
+                        "0.048406, 0.046787, 0.042558, 0.031312, 0.0011432, -0.079565, -0.29514", \
+                        "0.048927, 0.047304, 0.043064, 0.031808, 0.0016387, -0.079066, -0.29464", \
+                        "0.050806, 0.049179, 0.044926, 0.033662, 0.0034959, -0.077164, -0.29273", \
+                        "0.056280, 0.054646, 0.050385, 0.039118, 0.0089577, -0.071728, -0.28722", \
+                        "0.074452, 0.072797, 0.068507, 0.057231, 0.027108, -0.053535, -0.26907");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059566, 0.071533, 0.10179, 0.17882, 0.38037, 0.91597, 2.3450", \
-                        "0.063631, 0.075456, 0.10561, 0.18280, 0.38456, 0.92033, 2.3495", \
-                        "0.071855, 0.083441, 0.11331, 0.19051, 0.39274, 0.92883, 2.3580", \
-                        "0.084877, 0.096266, 0.12565, 0.20234, 0.40468, 0.94120, 2.3707", \
-                        "0.10310, 0.11439, 0.14322, 0.21893, 0.42058, 0.95722, 2.3870", \
-                        "0.12622, 0.13826, 0.16675, 0.24061, 0.44019, 0.97572, 2.4055", \
-                        "0.14825, 0.16150, 0.19053, 0.26225, 0.45815, 0.99003, 2.4179");
+                    values ("0.067847, 0.080203, 0.11141, 0.19169, 0.40252, 0.96339, 2.4602", \
+                        "0.071883, 0.084197, 0.11538, 0.19581, 0.40682, 0.96781, 2.4646", \
+                        "0.080136, 0.092251, 0.12329, 0.20383, 0.41528, 0.97649, 2.4733", \
+                        "0.093285, 0.10521, 0.13588, 0.21611, 0.42775, 0.98933, 2.4864", \
+                        "0.11196, 0.12370, 0.15373, 0.23314, 0.44425, 1.0060, 2.5033", \
+                        "0.13620, 0.14815, 0.17759, 0.25508, 0.46439, 1.0252, 2.5224", \
+                        "0.16032, 0.17301, 0.20228, 0.27750, 0.48308, 1.0405, 2.5359");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17627, 0.18211, 0.19502, 0.22132, 0.27531, 0.40021, 0.72564", \
-                        "0.17676, 0.18258, 0.19547, 0.22175, 0.27577, 0.40069, 0.72607", \
-                        "0.18445, 0.19027, 0.20312, 0.22938, 0.28338, 0.40832, 0.73362", \
-                        "0.20446, 0.21028, 0.22311, 0.24935, 0.30336, 0.42829, 0.75366", \
-                        "0.23477, 0.24061, 0.25348, 0.27980, 0.33386, 0.45883, 0.78417", \
-                        "0.28197, 0.28783, 0.30073, 0.32717, 0.38155, 0.50713, 0.83296", \
-                        "0.37533, 0.38145, 0.39494, 0.42257, 0.47911, 0.60707, 0.93398");
+                    values ("0.18476, 0.19068, 0.20401, 0.23189, 0.29044, 0.42806, 0.78790", \
+                        "0.18504, 0.19095, 0.20427, 0.23214, 0.29070, 0.42836, 0.78807", \
+                        "0.19231, 0.19820, 0.21147, 0.23932, 0.29788, 0.43552, 0.79524", \
+                        "0.21140, 0.21731, 0.23054, 0.25836, 0.31691, 0.45458, 0.81446", \
+                        "0.24022, 0.24612, 0.25945, 0.28731, 0.34591, 0.48361, 0.84331", \
+                        "0.28603, 0.29197, 0.30532, 0.33339, 0.39242, 0.53092, 0.89115", \
+                        "0.37860, 0.38485, 0.39890, 0.42847, 0.49010, 0.63126, 0.99291");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048788, 0.063756, 0.10375, 0.21046, 0.49639, 1.2609, 3.3025", \
-                        "0.048814, 0.063823, 0.10373, 0.21029, 0.49647, 1.2609, 3.3024", \
-                        "0.048863, 0.063767, 0.10380, 0.21049, 0.49651, 1.2610, 3.3024", \
-                        "0.050064, 0.064644, 0.10406, 0.21052, 0.49653, 1.2609, 3.3025", \
-                        "0.053757, 0.067317, 0.10523, 0.21102, 0.49660, 1.2610, 3.3024", \
-                        "0.062224, 0.074472, 0.10883, 0.21142, 0.49678, 1.2612, 3.3023", \
-                        "0.071624, 0.082911, 0.11509, 0.21269, 0.49726, 1.2613, 3.3027");
+                    values ("0.058839, 0.074645, 0.11678, 0.22986, 0.53279, 1.3417, 3.5020", \
+                        "0.058836, 0.074644, 0.11678, 0.22973, 0.53277, 1.3416, 3.5019", \
+                        "0.058848, 0.074713, 0.11674, 0.22993, 0.53276, 1.3417, 3.5021", \
+                        "0.059975, 0.075526, 0.11709, 0.22990, 0.53280, 1.3417, 3.5021", \
+                        "0.062969, 0.077661, 0.11832, 0.23048, 0.53280, 1.3416, 3.5021", \
+                        "0.070204, 0.083496, 0.12109, 0.23074, 0.53324, 1.3418, 3.5021", \
+                        "0.078673, 0.091141, 0.12651, 0.23188, 0.53360, 1.3424, 3.5023");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026561, 0.030679, 0.040474, 0.063395, 0.12009, 0.27691, 0.71398", \
-                        "0.026565, 0.030673, 0.040499, 0.063402, 0.12012, 0.27691, 0.71403", \
-                        "0.026567, 0.030683, 0.040526, 0.063432, 0.12013, 0.27689, 0.71388", \
-                        "0.026576, 0.030691, 0.040540, 0.063447, 0.12013, 0.27693, 0.71376", \
-                        "0.026951, 0.031055, 0.040841, 0.063661, 0.12021, 0.27692, 0.71404", \
-                        "0.026950, 0.031089, 0.040975, 0.063974, 0.12087, 0.27793, 0.71414", \
-                        "0.028952, 0.033234, 0.043482, 0.067160, 0.12495, 0.28136, 0.71637");
+                    values ("0.030099, 0.034461, 0.045226, 0.071115, 0.13659, 0.31728, 0.81790", \
+                        "0.030090, 0.034472, 0.045244, 0.071132, 0.13661, 0.31729, 0.81771", \
+                        "0.030084, 0.034493, 0.045231, 0.071134, 0.13663, 0.31727, 0.81769", \
+                        "0.030079, 0.034486, 0.045232, 0.071140, 0.13668, 0.31743, 0.81790", \
+                        "0.030462, 0.034848, 0.045541, 0.071344, 0.13666, 0.31735, 0.81762", \
+                        "0.030558, 0.034982, 0.045788, 0.071773, 0.13753, 0.31855, 0.81782", \
+                        "0.033016, 0.037640, 0.048879, 0.075639, 0.14230, 0.32239, 0.81999");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054216, 0.065473, 0.094663, 0.17075, 0.37184, 0.90719, 2.3361", \
-                        "0.056694, 0.067865, 0.097155, 0.17367, 0.37525, 0.91092, 2.3400", \
-                        "0.063070, 0.074092, 0.10312, 0.17966, 0.38173, 0.91789, 2.3473", \
-                        "0.074465, 0.087362, 0.11781, 0.19369, 0.39559, 0.93224, 2.3621", \
-                        "0.097583, 0.11266, 0.14878, 0.23144, 0.43107, 0.96620, 2.3958", \
-                        "0.14983, 0.16811, 0.21106, 0.30818, 0.52415, 1.0527, 2.4771", \
-                        "0.25562, 0.27932, 0.33411, 0.45314, 0.70967, 1.2719, 2.6799");
+                    values ("0.062477, 0.074347, 0.10500, 0.18479, 0.39540, 0.95615, 2.4528", \
+                        "0.064845, 0.076655, 0.10750, 0.18775, 0.39880, 0.95983, 2.4567", \
+                        "0.070923, 0.082640, 0.11326, 0.19369, 0.40532, 0.96684, 2.4639", \
+                        "0.083278, 0.096484, 0.12755, 0.20733, 0.41905, 0.98108, 2.4786", \
+                        "0.10784, 0.12290, 0.15956, 0.24466, 0.45390, 1.0147, 2.5121", \
+                        "0.16326, 0.18111, 0.22393, 0.32277, 0.54598, 1.0999, 2.5925", \
+                        "0.27376, 0.29673, 0.35083, 0.47077, 0.73359, 1.3163, 2.7926");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015582, 0.018408, 0.025447, 0.043152, 0.089174, 0.21119, 0.53666", \
-                        "0.019699, 0.022344, 0.029258, 0.046952, 0.092989, 0.21503, 0.54042", \
-                        "0.025956, 0.029759, 0.038210, 0.056088, 0.10204, 0.22399, 0.54942", \
-                        "0.031193, 0.036809, 0.049362, 0.074792, 0.12343, 0.24502, 0.57023", \
-                        "0.030645, 0.038850, 0.057409, 0.095161, 0.16562, 0.29456, 0.61877", \
-                        "0.012065, 0.023800, 0.050853, 0.10669, 0.21110, 0.39555, 0.73294", \
-                        "-0.053703, -0.037220, 0.0012277, 0.082295, 0.23628, 0.50914, 0.97880");
+                    values ("0.018524, 0.021635, 0.029438, 0.049140, 0.10035, 0.23609, 0.59736", \
+                        "0.022491, 0.025478, 0.033201, 0.052900, 0.10413, 0.23986, 0.60130", \
+                        "0.029920, 0.033779, 0.042484, 0.061992, 0.11316, 0.24885, 0.61023", \
+                        "0.037078, 0.042724, 0.055556, 0.081951, 0.13446, 0.26983, 0.63107", \
+                        "0.039620, 0.047814, 0.066616, 0.10561, 0.17924, 0.31894, 0.67946", \
+                        "0.025693, 0.037438, 0.064756, 0.12208, 0.23063, 0.42463, 0.79259", \
+                        "-0.033148, -0.016646, 0.022123, 0.10495, 0.26471, 0.55063, 1.0463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047451, 0.062557, 0.10275, 0.21016, 0.49646, 1.2609, 3.3023", \
-                        "0.047514, 0.062487, 0.10283, 0.21017, 0.49649, 1.2610, 3.3023", \
-                        "0.048516, 0.062981, 0.10291, 0.21007, 0.49648, 1.2610, 3.3025", \
-                        "0.060964, 0.072792, 0.10816, 0.21053, 0.49634, 1.2608, 3.3023", \
-                        "0.082857, 0.096801, 0.13264, 0.22494, 0.49753, 1.2608, 3.3025", \
-                        "0.12130, 0.13625, 0.17509, 0.27530, 0.52741, 1.2618, 3.3023", \
-                        "0.20234, 0.21805, 0.25942, 0.36752, 0.63785, 1.3202, 3.3026");
+                    values ("0.057564, 0.073501, 0.11630, 0.22983, 0.53276, 1.3417, 3.5020", \
+                        "0.057523, 0.073536, 0.11615, 0.22988, 0.53274, 1.3417, 3.5021", \
+                        "0.058076, 0.073781, 0.11612, 0.22982, 0.53271, 1.3416, 3.5021", \
+                        "0.069548, 0.082591, 0.12070, 0.22979, 0.53271, 1.3417, 3.5021", \
+                        "0.093088, 0.10766, 0.14483, 0.24319, 0.53330, 1.3418, 3.5021", \
+                        "0.13400, 0.14912, 0.18907, 0.29369, 0.56165, 1.3422, 3.5021", \
+                        "0.21875, 0.23428, 0.27701, 0.38853, 0.67198, 1.3968, 3.5021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013163, 0.016541, 0.025334, 0.048414, 0.11009, 0.27507, 0.71543", \
-                        "0.014369, 0.017249, 0.025363, 0.048397, 0.11014, 0.27499, 0.71534", \
-                        "0.021383, 0.024117, 0.030549, 0.050105, 0.11014, 0.27503, 0.71541", \
-                        "0.034194, 0.038096, 0.046881, 0.065477, 0.11542, 0.27508, 0.71539", \
-                        "0.058192, 0.063830, 0.076358, 0.10204, 0.15248, 0.28624, 0.71565", \
-                        "0.10482, 0.11338, 0.13184, 0.16831, 0.23755, 0.36857, 0.73433", \
-                        "0.19921, 0.21257, 0.24062, 0.29448, 0.39178, 0.57082, 0.91044");
+                    values ("0.017082, 0.020927, 0.030960, 0.057527, 0.12872, 0.31855, 0.82460", \
+                        "0.017773, 0.021202, 0.030754, 0.057600, 0.12874, 0.31864, 0.82462", \
+                        "0.024825, 0.027662, 0.035231, 0.058696, 0.12879, 0.31862, 0.82445", \
+                        "0.038781, 0.042730, 0.052008, 0.072629, 0.13269, 0.31866, 0.82459", \
+                        "0.064832, 0.070464, 0.083172, 0.11027, 0.16655, 0.32673, 0.82479", \
+                        "0.11519, 0.12357, 0.14181, 0.17925, 0.25343, 0.40220, 0.83739", \
+                        "0.21563, 0.22824, 0.25626, 0.31083, 0.41201, 0.60573, 0.99792");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012843, 0.014526, 0.018922, 0.030378, 0.060731, 0.14151, 0.35689", \
-                        "0.012607, 0.014281, 0.018696, 0.030226, 0.060672, 0.14148, 0.35688", \
-                        "0.012414, 0.014056, 0.018437, 0.029969, 0.060483, 0.14140, 0.35685", \
-                        "0.012532, 0.014125, 0.018386, 0.029807, 0.060274, 0.14126, 0.35680", \
-                        "0.014357, 0.015768, 0.019706, 0.030646, 0.060598, 0.14129, 0.35678", \
-                        "0.020345, 0.021494, 0.024905, 0.034957, 0.063601, 0.14290, 0.35748", \
-                        "0.035763, 0.036527, 0.039071, 0.047617, 0.074152, 0.15050, 0.36182");
+                    values ("0.014387, 0.016067, 0.020443, 0.031880, 0.062200, 0.14296, 0.35808", \
+                        "0.014139, 0.015817, 0.020224, 0.031736, 0.062129, 0.14293, 0.35807", \
+                        "0.013920, 0.015576, 0.019957, 0.031503, 0.061987, 0.14287, 0.35805", \
+                        "0.013981, 0.015576, 0.019856, 0.031298, 0.061786, 0.14275, 0.35801", \
+                        "0.015704, 0.017118, 0.021062, 0.032024, 0.062042, 0.14278, 0.35803", \
+                        "0.021509, 0.022657, 0.026063, 0.036106, 0.064796, 0.14422, 0.35870", \
+                        "0.036328, 0.037148, 0.039747, 0.048316, 0.074840, 0.15126, 0.36270");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00075960, -0.00081039, -0.0050062, -0.016330, -0.046573, -0.12724, -0.34283", \
-                        "0.00058686, -0.00096276, -0.0051619, -0.016452, -0.046655, -0.12741, -0.34290", \
-                        "0.00053718, -0.0010332, -0.0052300, -0.016511, -0.046702, -0.12737, -0.34294", \
-                        "0.00097489, -0.00066640, -0.0049669, -0.016342, -0.046616, -0.12736, -0.34292", \
-                        "0.0030622, 0.0012792, -0.0033303, -0.015176, -0.045911, -0.12699, -0.34277", \
-                        "0.0092672, 0.0072882, 0.0022110, -0.010592, -0.042729, -0.12515, -0.34182", \
-                        "0.025057, 0.022852, 0.017189, 0.0030449, -0.031647, -0.11767, -0.33762");
+                    values ("0.00073605, -0.00084069, -0.0050651, -0.016370, -0.046586, -0.12730, -0.34284", \
+                        "0.00058379, -0.00098372, -0.0051913, -0.016476, -0.046678, -0.12738, -0.34293", \
+                        "0.00051141, -0.0010629, -0.0052674, -0.016541, -0.046732, -0.12743, -0.34297", \
+                        "0.00088416, -0.00074511, -0.0050376, -0.016404, -0.046662, -0.12740, -0.34297", \
+                        "0.0027821, 0.0010197, -0.0035558, -0.015345, -0.046023, -0.12706, -0.34281", \
+                        "0.0085973, 0.0066445, 0.0016215, -0.011091, -0.043096, -0.12537, -0.34193", \
+                        "0.023635, 0.021462, 0.015855, 0.0018237, -0.032690, -0.11844, -0.33804");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_125C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.054216, 0.065473, 0.094663, 0.17075, 0.37184, 0.90719, 2.3361", \
-                        "0.056694, 0.067865, 0.097155, 0.17367, 0.37525, 0.91092, 2.3400", \
-                        "0.063070, 0.074092, 0.10312, 0.17966, 0.38173, 0.91789, 2.3473", \
-                        "0.074465, 0.087362, 0.11781, 0.19369, 0.39559, 0.93224, 2.3621", \
-                        "0.097583, 0.11266, 0.14878, 0.23144, 0.43107, 0.96620, 2.3958", \
-                        "0.14983, 0.16811, 0.21106, 0.30818, 0.52415, 1.0527, 2.4771", \
-                        "0.25562, 0.27932, 0.33411, 0.45314, 0.70967, 1.2719, 2.6799");
+                    values ("0.062477, 0.074347, 0.10500, 0.18479, 0.39540, 0.95615, 2.4528", \
+                        "0.064845, 0.076655, 0.10750, 0.18775, 0.39880, 0.95983, 2.4567", \
+                        "0.070923, 0.082640, 0.11326, 0.19369, 0.40532, 0.96684, 2.4639", \
+                        "0.083278, 0.096484, 0.12755, 0.20733, 0.41905, 0.98108, 2.4786", \
+                        "0.10784, 0.12290, 0.15956, 0.24466, 0.45390, 1.0147, 2.5121", \
+                        "0.16326, 0.18111, 0.22393, 0.32277, 0.54598, 1.0999, 2.5925", \
+                        "0.27376, 0.29673, 0.35083, 0.47077, 0.73359, 1.3163, 2.7926");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015582, 0.018408, 0.025447, 0.043152, 0.089174, 0.21119, 0.53666", \
-                        "0.019699, 0.022344, 0.029258, 0.046952, 0.092989, 0.21503, 0.54042", \
-                        "0.025956, 0.029759, 0.038210, 0.056088, 0.10204, 0.22399, 0.54942", \
-                        "0.031193, 0.036809, 0.049362, 0.074792, 0.12343, 0.24502, 0.57023", \
-                        "0.030645, 0.038850, 0.057409, 0.095161, 0.16562, 0.29456, 0.61877", \
-                        "0.012065, 0.023800, 0.050853, 0.10669, 0.21110, 0.39555, 0.73294", \
-                        "-0.053703, -0.037220, 0.0012277, 0.082295, 0.23628, 0.50914, 0.97880");
+                    values ("0.018524, 0.021635, 0.029438, 0.049140, 0.10035, 0.23609, 0.59736", \
+                        "0.022491, 0.025478, 0.033201, 0.052900, 0.10413, 0.23986, 0.60130", \
+                        "0.029920, 0.033779, 0.042484, 0.061992, 0.11316, 0.24885, 0.61023", \
+                        "0.037078, 0.042724, 0.055556, 0.081951, 0.13446, 0.26983, 0.63107", \
+                        "0.039620, 0.047814, 0.066616, 0.10561, 0.17924, 0.31894, 0.67946", \
+                        "0.025693, 0.037438, 0.064756, 0.12208, 0.23063, 0.42463, 0.79259", \
+                        "-0.033148, -0.016646, 0.022123, 0.10495, 0.26471, 0.55063, 1.0463");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047451, 0.062557, 0.10275, 0.21016, 0.49646, 1.2609, 3.3023", \
-                        "0.047514, 0.062487, 0.10283, 0.21017, 0.49649, 1.2610, 3.3023", \
-                        "0.048516, 0.062981, 0.10291, 0.21007, 0.49648, 1.2610, 3.3025", \
-                        "0.060964, 0.072792, 0.10816, 0.21053, 0.49634, 1.2608, 3.3023", \
-                        "0.082857, 0.096801, 0.13264, 0.22494, 0.49753, 1.2608, 3.3025", \
-                        "0.12130, 0.13625, 0.17509, 0.27530, 0.52741, 1.2618, 3.3023", \
-                        "0.20234, 0.21805, 0.25942, 0.36752, 0.63785, 1.3202, 3.3026");
+                    values ("0.057564, 0.073501, 0.11630, 0.22983, 0.53276, 1.3417, 3.5020", \
+                        "0.057523, 0.073536, 0.11615, 0.22988, 0.53274, 1.3417, 3.5021", \
+                        "0.058076, 0.073781, 0.11612, 0.22982, 0.53271, 1.3416, 3.5021", \
+                        "0.069548, 0.082591, 0.12070, 0.22979, 0.53271, 1.3417, 3.5021", \
+                        "0.093088, 0.10766, 0.14483, 0.24319, 0.53330, 1.3418, 3.5021", \
+                        "0.13400, 0.14912, 0.18907, 0.29369, 0.56165, 1.3422, 3.5021", \
+                        "0.21875, 0.23428, 0.27701, 0.38853, 0.67198, 1.3968, 3.5021");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013163, 0.016541, 0.025334, 0.048414, 0.11009, 0.27507, 0.71543", \
-                        "0.014369, 0.017249, 0.025363, 0.048397, 0.11014, 0.27499, 0.71534", \
-                        "0.021383, 0.024117, 0.030549, 0.050105, 0.11014, 0.27503, 0.71541", \
-                        "0.034194, 0.038096, 0.046881, 0.065477, 0.11542, 0.27508, 0.71539", \
-                        "0.058192, 0.063830, 0.076358, 0.10204, 0.15248, 0.28624, 0.71565", \
-                        "0.10482, 0.11338, 0.13184, 0.16831, 0.23755, 0.36857, 0.73433", \
-                        "0.19921, 0.21257, 0.24062, 0.29448, 0.39178, 0.57082, 0.91044");
+                    values ("0.017082, 0.020927, 0.030960, 0.057527, 0.12872, 0.31855, 0.82460", \
+                        "0.017773, 0.021202, 0.030754, 0.057600, 0.12874, 0.31864, 0.82462", \
+                        "0.024825, 0.027662, 0.035231, 0.058696, 0.12879, 0.31862, 0.82445", \
+                        "0.038781, 0.042730, 0.052008, 0.072629, 0.13269, 0.31866, 0.82459", \
+                        "0.064832, 0.070464, 0.083172, 0.11027, 0.16655, 0.32673, 0.82479", \
+                        "0.11519, 0.12357, 0.14181, 0.17925, 0.25343, 0.40220, 0.83739", \
+                        "0.21563, 0.22824, 0.25626, 0.31083, 0.41201, 0.60573, 0.99792");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
         area : 47.546;
         cell_leakage_power : 0.032228;
         leakage_power () {
-            value : 0.034262;
+            value : 0.034263;
             when : "!A&!SLEEP";
         }
         leakage_power () {
@@ -66,7 +66,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.031066;
+            value : 0.031065;
             when : "A&SLEEP";
         }
         is_level_shifter : true;
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0044121;
-            rise_capacitance : 0.0044149;
-            fall_capacitance : 0.0044092;
+            capacitance : 0.0044525;
+            rise_capacitance : 0.0044534;
+            fall_capacitance : 0.0044515;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022051;
-            rise_capacitance : 0.0022013;
-            fall_capacitance : 0.0022089;
+            capacitance : 0.0023196;
+            rise_capacitance : 0.0023159;
+            fall_capacitance : 0.0023232;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.072536;
+            max_capacitance : 0.066797;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18154, 0.19832, 0.23242, 0.31660, 0.54309, 1.1464, 2.7533", \
-                        "0.18918, 0.20596, 0.24004, 0.32425, 0.55077, 1.1541, 2.7610", \
-                        "0.20767, 0.22445, 0.25852, 0.34268, 0.56912, 1.1725, 2.7794", \
-                        "0.25279, 0.26952, 0.30355, 0.38766, 0.61399, 1.2173, 2.8243", \
-                        "0.36451, 0.38115, 0.41504, 0.49894, 0.72485, 1.3280, 2.9353", \
-                        "0.64075, 0.65716, 0.69064, 0.77399, 0.99897, 1.6015, 3.2091", \
-                        "1.2873, 1.3030, 1.3359, 1.4184, 1.6420, 2.2430, 3.8498");
+                    values ("0.20314, 0.21855, 0.25252, 0.34136, 0.57904, 1.2116, 2.8973", \
+                        "0.21135, 0.22665, 0.26062, 0.34944, 0.58715, 1.2198, 2.9055", \
+                        "0.23025, 0.24559, 0.27961, 0.36833, 0.60606, 1.2388, 2.9245", \
+                        "0.27540, 0.29064, 0.32465, 0.41331, 0.65093, 1.2837, 2.9695", \
+                        "0.38476, 0.39992, 0.43379, 0.52235, 0.75964, 1.3924, 3.0784", \
+                        "0.65346, 0.66854, 0.70230, 0.79040, 1.0270, 1.6593, 3.3458", \
+                        "1.2909, 1.3055, 1.3388, 1.4260, 1.6611, 2.2920, 3.9779");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.6837, 1.6893, 1.7013, 1.7246, 1.7700, 1.8706, 2.1281", \
-                        "1.6871, 1.6928, 1.7048, 1.7281, 1.7736, 1.8741, 2.1319", \
-                        "1.6989, 1.7045, 1.7166, 1.7399, 1.7854, 1.8859, 2.1437", \
-                        "1.7365, 1.7423, 1.7542, 1.7774, 1.8228, 1.9234, 2.1810", \
-                        "1.8403, 1.8460, 1.8579, 1.8809, 1.9261, 2.0261, 2.2838", \
-                        "2.0944, 2.1001, 2.1120, 2.1352, 2.1805, 2.2805, 2.5373", \
-                        "2.6940, 2.6996, 2.7117, 2.7349, 2.7803, 2.8809, 3.1381");
+                    values ("1.5567, 1.5623, 1.5745, 1.5992, 1.6490, 1.7621, 2.0548", \
+                        "1.5603, 1.5659, 1.5782, 1.6028, 1.6526, 1.7658, 2.0586", \
+                        "1.5724, 1.5780, 1.5903, 1.6150, 1.6648, 1.7780, 2.0709", \
+                        "1.6103, 1.6159, 1.6279, 1.6526, 1.7024, 1.8158, 2.1086", \
+                        "1.7140, 1.7195, 1.7317, 1.7562, 1.8057, 1.9185, 2.2113", \
+                        "1.9679, 1.9735, 1.9857, 2.0102, 2.0599, 2.1727, 2.4647", \
+                        "2.5670, 2.5726, 2.5848, 2.6094, 2.6591, 2.7725, 3.0648");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081661, 0.091922, 0.12288, 0.22983, 0.54361, 1.3849, 3.6313", \
-                        "0.081589, 0.091798, 0.12285, 0.22985, 0.54374, 1.3848, 3.6313", \
-                        "0.081468, 0.091714, 0.12278, 0.22976, 0.54359, 1.3849, 3.6313", \
-                        "0.081264, 0.091599, 0.12262, 0.22967, 0.54364, 1.3848, 3.6313", \
-                        "0.080885, 0.091106, 0.12244, 0.22985, 0.54378, 1.3848, 3.6313", \
-                        "0.080023, 0.090521, 0.12219, 0.22968, 0.54386, 1.3849, 3.6314", \
-                        "0.079236, 0.089260, 0.12178, 0.22979, 0.54406, 1.3851, 3.6312");
+                    values ("0.086288, 0.097678, 0.13328, 0.24991, 0.58185, 1.4698, 3.8412", \
+                        "0.086190, 0.097459, 0.13318, 0.24988, 0.58182, 1.4698, 3.8411", \
+                        "0.085946, 0.097504, 0.13319, 0.24987, 0.58180, 1.4697, 3.8410", \
+                        "0.085913, 0.097176, 0.13316, 0.24990, 0.58177, 1.4697, 3.8412", \
+                        "0.085439, 0.096844, 0.13276, 0.24997, 0.58180, 1.4698, 3.8411", \
+                        "0.084298, 0.096198, 0.13266, 0.25004, 0.58200, 1.4699, 3.8413", \
+                        "0.084010, 0.095734, 0.13267, 0.25006, 0.58195, 1.4697, 3.8414");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025134, 0.028598, 0.036483, 0.054024, 0.097139, 0.21588, 0.55021", \
-                        "0.025144, 0.028615, 0.036491, 0.054062, 0.097176, 0.21589, 0.55020", \
-                        "0.025172, 0.028654, 0.036466, 0.054059, 0.097159, 0.21587, 0.55022", \
-                        "0.025192, 0.028668, 0.036542, 0.054107, 0.097166, 0.21589, 0.55019", \
-                        "0.025217, 0.028709, 0.036560, 0.054094, 0.097212, 0.21587, 0.55018", \
-                        "0.025238, 0.028720, 0.036572, 0.054133, 0.097202, 0.21591, 0.55018", \
-                        "0.025262, 0.028737, 0.036598, 0.054149, 0.097211, 0.21588, 0.55019");
+                    values ("0.027556, 0.031204, 0.039870, 0.060119, 0.11130, 0.25202, 0.64418", \
+                        "0.027567, 0.031209, 0.039879, 0.060148, 0.11130, 0.25207, 0.64383", \
+                        "0.027578, 0.031237, 0.039877, 0.060154, 0.11131, 0.25198, 0.64418", \
+                        "0.027596, 0.031263, 0.039882, 0.060167, 0.11132, 0.25201, 0.64418", \
+                        "0.027604, 0.031231, 0.039897, 0.060177, 0.11133, 0.25201, 0.64387", \
+                        "0.027610, 0.031283, 0.039907, 0.060178, 0.11133, 0.25199, 0.64416", \
+                        "0.027629, 0.031263, 0.039925, 0.060191, 0.11133, 0.25198, 0.64417");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046203, 0.047659, 0.051768, 0.063077, 0.093568, 0.17464, 0.39001", \
-                        "0.046062, 0.047525, 0.051635, 0.062951, 0.093437, 0.17450, 0.38987", \
-                        "0.046015, 0.047472, 0.051587, 0.062894, 0.093378, 0.17443, 0.38979", \
-                        "0.046616, 0.048079, 0.052189, 0.063487, 0.093950, 0.17500, 0.39038", \
-                        "0.050003, 0.051466, 0.055590, 0.066863, 0.097261, 0.17829, 0.39372", \
-                        "0.062588, 0.064040, 0.068127, 0.079322, 0.10959, 0.19057, 0.40607", \
-                        "0.094278, 0.095724, 0.099795, 0.11088, 0.14093, 0.22167, 0.43711");
+                    values ("0.043507, 0.045021, 0.049174, 0.060524, 0.090975, 0.17192, 0.38679", \
+                        "0.043399, 0.044913, 0.049066, 0.060413, 0.090871, 0.17183, 0.38670", \
+                        "0.043397, 0.044909, 0.049076, 0.060408, 0.090871, 0.17183, 0.38670", \
+                        "0.043962, 0.045473, 0.049637, 0.060958, 0.091399, 0.17237, 0.38727", \
+                        "0.046667, 0.048193, 0.052342, 0.063641, 0.094052, 0.17503, 0.38997", \
+                        "0.056825, 0.058341, 0.062487, 0.073725, 0.10404, 0.18499, 0.40002", \
+                        "0.084301, 0.085813, 0.089929, 0.10106, 0.13114, 0.21189, 0.42692");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11918, 0.11767, 0.11365, 0.10272, 0.072897, -0.0076702, -0.22324", \
-                        "0.11845, 0.11694, 0.11293, 0.10200, 0.072175, -0.0084005, -0.22397", \
-                        "0.11728, 0.11578, 0.11177, 0.10084, 0.071019, -0.0095640, -0.22503", \
-                        "0.11592, 0.11442, 0.11039, 0.099448, 0.069596, -0.010960, -0.22647", \
-                        "0.11471, 0.11321, 0.10917, 0.098215, 0.068374, -0.012227, -0.22777", \
-                        "0.11371, 0.11220, 0.10816, 0.097203, 0.067358, -0.013223, -0.22880", \
-                        "0.11282, 0.11132, 0.10729, 0.096339, 0.066495, -0.014035, -0.22950");
+                    values ("0.10272, 0.10121, 0.097169, 0.086182, 0.056268, -0.024360, -0.23994", \
+                        "0.10202, 0.10053, 0.096489, 0.085496, 0.055590, -0.025037, -0.24059", \
+                        "0.10093, 0.099434, 0.095404, 0.084422, 0.054508, -0.026113, -0.24162", \
+                        "0.099613, 0.098108, 0.094066, 0.083070, 0.053149, -0.027456, -0.24297", \
+                        "0.098432, 0.096920, 0.092872, 0.081871, 0.051931, -0.028689, -0.24423", \
+                        "0.097445, 0.095937, 0.091886, 0.080880, 0.050949, -0.029652, -0.24523", \
+                        "0.096619, 0.095110, 0.091054, 0.080048, 0.050111, -0.030448, -0.24599");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18154, 0.19832, 0.23242, 0.31660, 0.54309, 1.1464, 2.7533", \
-                        "0.18918, 0.20596, 0.24004, 0.32425, 0.55077, 1.1541, 2.7610", \
-                        "0.20767, 0.22445, 0.25852, 0.34268, 0.56912, 1.1725, 2.7794", \
-                        "0.25279, 0.26952, 0.30355, 0.38766, 0.61399, 1.2173, 2.8243", \
-                        "0.36451, 0.38115, 0.41504, 0.49894, 0.72485, 1.3280, 2.9353", \
-                        "0.64075, 0.65716, 0.69064, 0.77399, 0.99897, 1.6015, 3.2091", \
-                        "1.2873, 1.3030, 1.3359, 1.4184, 1.6420, 2.2430, 3.8498");
+                    values ("0.20314, 0.21855, 0.25252, 0.34136, 0.57904, 1.2116, 2.8973", \
+                        "0.21135, 0.22665, 0.26062, 0.34944, 0.58715, 1.2198, 2.9055", \
+                        "0.23025, 0.24559, 0.27961, 0.36833, 0.60606, 1.2388, 2.9245", \
+                        "0.27540, 0.29064, 0.32465, 0.41331, 0.65093, 1.2837, 2.9695", \
+                        "0.38476, 0.39992, 0.43379, 0.52235, 0.75964, 1.3924, 3.0784", \
+                        "0.65346, 0.66854, 0.70230, 0.79040, 1.0270, 1.6593, 3.3458", \
+                        "1.2909, 1.3055, 1.3388, 1.4260, 1.6611, 2.2920, 3.9779");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.6837, 1.6893, 1.7013, 1.7246, 1.7700, 1.8706, 2.1281", \
-                        "1.6871, 1.6928, 1.7048, 1.7281, 1.7736, 1.8741, 2.1319", \
-                        "1.6989, 1.7045, 1.7166, 1.7399, 1.7854, 1.8859, 2.1437", \
-                        "1.7365, 1.7423, 1.7542, 1.7774, 1.8228, 1.9234, 2.1810", \
-                        "1.8403, 1.8460, 1.8579, 1.8809, 1.9261, 2.0261, 2.2838", \
-                        "2.0944, 2.1001, 2.1120, 2.1352, 2.1805, 2.2805, 2.5373", \
-                        "2.6940, 2.6996, 2.7117, 2.7349, 2.7803, 2.8809, 3.1381");
+                    values ("1.5567, 1.5623, 1.5745, 1.5992, 1.6490, 1.7621, 2.0548", \
+                        "1.5603, 1.5659, 1.5782, 1.6028, 1.6526, 1.7658, 2.0586", \
+                        "1.5724, 1.5780, 1.5903, 1.6150, 1.6648, 1.7780, 2.0709", \
+                        "1.6103, 1.6159, 1.6279, 1.6526, 1.7024, 1.8158, 2.1086", \
+                        "1.7140, 1.7195, 1.7317, 1.7562, 1.8057, 1.9185, 2.2113", \
+                        "1.9679, 1.9735, 1.9857, 2.0102, 2.0599, 2.1727, 2.4647", \
+                        "2.5670, 2.5726, 2.5848, 2.6094, 2.6591, 2.7725, 3.0648");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081661, 0.091922, 0.12288, 0.22983, 0.54361, 1.3849, 3.6313", \
-                        "0.081589, 0.091798, 0.12285, 0.22985, 0.54374, 1.3848, 3.6313", \
-                        "0.081468, 0.091714, 0.12278, 0.22976, 0.54359, 1.3849, 3.6313", \
-                        "0.081264, 0.091599, 0.12262, 0.22967, 0.54364, 1.3848, 3.6313", \
-                        "0.080885, 0.091106, 0.12244, 0.22985, 0.54378, 1.3848, 3.6313", \
-                        "0.080023, 0.090521, 0.12219, 0.22968, 0.54386, 1.3849, 3.6314", \
-                        "0.079236, 0.089260, 0.12178, 0.22979, 0.54406, 1.3851, 3.6312");
+                    values ("0.086288, 0.097678, 0.13328, 0.24991, 0.58185, 1.4698, 3.8412", \
+                        "0.086190, 0.097459, 0.13318, 0.24988, 0.58182, 1.4698, 3.8411", \
+                        "0.085946, 0.097504, 0.13319, 0.24987, 0.58180, 1.4697, 3.8410", \
+                        "0.085913, 0.097176, 0.13316, 0.24990, 0.58177, 1.4697, 3.8412", \
+                        "0.085439, 0.096844, 0.13276, 0.24997, 0.58180, 1.4698, 3.8411", \
+                        "0.084298, 0.096198, 0.13266, 0.25004, 0.58200, 1.4699, 3.8413", \
+                        "0.084010, 0.095734, 0.13267, 0.25006, 0.58195, 1.4697, 3.8414");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025134, 0.028598, 0.036483, 0.054024, 0.097139, 0.21588, 0.55021", \
-                        "0.025144, 0.028615, 0.036491, 0.054062, 0.097176, 0.21589, 0.55020", \
-                        "0.025172, 0.028654, 0.036466, 0.054059, 0.097159, 0.21587, 0.55022", \
-                        "0.025192, 0.028668, 0.036542, 0.054107, 0.097166, 0.21589, 0.55019", \
-                        "0.025217, 0.028709, 0.036560, 0.054094, 0.097212, 0.21587, 0.55018", \
-                        "0.025238, 0.028720, 0.036572, 0.054133, 0.097202, 0.21591, 0.55018", \
-                        "0.025262, 0.028737, 0.036598, 0.054149, 0.097211, 0.21588, 0.55019");
+                    values ("0.027556, 0.031204, 0.039870, 0.060119, 0.11130, 0.25202, 0.64418", \
+                        "0.027567, 0.031209, 0.039879, 0.060148, 0.11130, 0.25207, 0.64383", \
+                        "0.027578, 0.031237, 0.039877, 0.060154, 0.11131, 0.25198, 0.64418", \
+                        "0.027596, 0.031263, 0.039882, 0.060167, 0.11132, 0.25201, 0.64418", \
+                        "0.027604, 0.031231, 0.039897, 0.060177, 0.11133, 0.25201, 0.64387", \
+                        "0.027610, 0.031283, 0.039907, 0.060178, 0.11133, 0.25199, 0.64416", \
+                        "0.027629, 0.031263, 0.039925, 0.060191, 0.11133, 0.25198, 0.64417");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057016, 0.069563, 0.10244, 0.18808, 0.41416, 1.0158, 2.6215", \
-                        "0.061327, 0.073716, 0.10643, 0.19242, 0.41900, 1.0211, 2.6270", \
-                        "0.072167, 0.084434, 0.11678, 0.20248, 0.42939, 1.0321, 2.6384", \
-                        "0.095305, 0.10847, 0.14084, 0.22616, 0.45280, 1.0559, 2.6627", \
-                        "0.13486, 0.15237, 0.19227, 0.28150, 0.50806, 1.1110, 2.7184", \
-                        "0.20381, 0.22881, 0.28449, 0.39823, 0.63689, 1.2401, 2.8476", \
-                        "0.34428, 0.37733, 0.45273, 0.60960, 0.91256, 1.5399, 3.1476");
+                    values ("0.066390, 0.079666, 0.11416, 0.20403, 0.44107, 1.0724, 2.7572", \
+                        "0.070365, 0.083489, 0.11811, 0.20839, 0.44603, 1.0777, 2.7626", \
+                        "0.080935, 0.093977, 0.12818, 0.21838, 0.45660, 1.0888, 2.7740", \
+                        "0.10482, 0.11796, 0.15198, 0.24173, 0.47987, 1.1126, 2.7985", \
+                        "0.14650, 0.16388, 0.20443, 0.29681, 0.53479, 1.1677, 2.8543", \
+                        "0.22001, 0.24439, 0.29977, 0.41548, 0.66332, 1.2965, 2.9833", \
+                        "0.36702, 0.39903, 0.47352, 0.63172, 0.94222, 1.5959, 3.2830");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012275, 0.014495, 0.020100, 0.034213, 0.070778, 0.16758, 0.42556", \
-                        "0.016667, 0.018984, 0.024376, 0.038406, 0.074960, 0.17175, 0.42974", \
-                        "0.022315, 0.025759, 0.033312, 0.048402, 0.084807, 0.18154, 0.43950", \
-                        "0.026972, 0.032146, 0.043632, 0.066413, 0.10798, 0.20437, 0.46215", \
-                        "0.024956, 0.032812, 0.050317, 0.085215, 0.14840, 0.25784, 0.51482", \
-                        "0.0014957, 0.013393, 0.039991, 0.093281, 0.19015, 0.35556, 0.63787", \
-                        "-0.080856, -0.062760, -0.022223, 0.059009, 0.20696, 0.46017, 0.87975");
+                    values ("0.014918, 0.017457, 0.023852, 0.039954, 0.081712, 0.19232, 0.48693", \
+                        "0.019479, 0.021845, 0.028058, 0.044109, 0.085876, 0.19650, 0.49115", \
+                        "0.026355, 0.029873, 0.037704, 0.054055, 0.095714, 0.20630, 0.50091", \
+                        "0.033005, 0.038316, 0.050141, 0.073973, 0.11881, 0.22908, 0.52356", \
+                        "0.034293, 0.042215, 0.060127, 0.096476, 0.16320, 0.28225, 0.57601", \
+                        "0.015816, 0.027614, 0.054664, 0.10994, 0.21193, 0.38767, 0.69816", \
+                        "-0.059184, -0.041219, -0.00043740, 0.083192, 0.23829, 0.50689, 0.95475");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049451, 0.066073, 0.11040, 0.22856, 0.54371, 1.3848, 3.6313", \
-                        "0.049392, 0.066022, 0.11031, 0.22868, 0.54356, 1.3848, 3.6313", \
-                        "0.049605, 0.066096, 0.11035, 0.22863, 0.54364, 1.3848, 3.6313", \
-                        "0.055636, 0.070406, 0.11186, 0.22872, 0.54364, 1.3850, 3.6313", \
-                        "0.076299, 0.091086, 0.12829, 0.23466, 0.54374, 1.3850, 3.6312", \
-                        "0.11584, 0.13336, 0.17568, 0.27689, 0.55705, 1.3848, 3.6314", \
-                        "0.17904, 0.20130, 0.25631, 0.37909, 0.65186, 1.4089, 3.6313");
+                    values ("0.060033, 0.077610, 0.12444, 0.24931, 0.58175, 1.4699, 3.8412", \
+                        "0.059986, 0.077563, 0.12450, 0.24923, 0.58177, 1.4698, 3.8412", \
+                        "0.059975, 0.077588, 0.12445, 0.24906, 0.58187, 1.4697, 3.8412", \
+                        "0.065037, 0.081043, 0.12526, 0.24906, 0.58184, 1.4698, 3.8412", \
+                        "0.086506, 0.10167, 0.14055, 0.25417, 0.58181, 1.4699, 3.8411", \
+                        "0.12795, 0.14553, 0.18881, 0.29430, 0.59359, 1.4699, 3.8412", \
+                        "0.19498, 0.21719, 0.27290, 0.39915, 0.68471, 1.4907, 3.8412");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091069, 0.011734, 0.018563, 0.036303, 0.083650, 0.21039, 0.54894", \
-                        "0.011112, 0.013122, 0.019019, 0.036246, 0.083657, 0.21040, 0.54891", \
-                        "0.017291, 0.019699, 0.025115, 0.039044, 0.083635, 0.21040, 0.54891", \
-                        "0.027731, 0.031355, 0.039322, 0.055160, 0.091316, 0.21041, 0.54903", \
-                        "0.045681, 0.051278, 0.063450, 0.087259, 0.13020, 0.22673, 0.54909", \
-                        "0.077912, 0.086569, 0.10519, 0.14116, 0.20568, 0.31564, 0.57934", \
-                        "0.13847, 0.15248, 0.18134, 0.23594, 0.33218, 0.49794, 0.77570");
+                    values ("0.012194, 0.015273, 0.023236, 0.044177, 0.10010, 0.24955, 0.64799", \
+                        "0.013602, 0.016150, 0.023358, 0.044136, 0.10014, 0.24953, 0.64777", \
+                        "0.020282, 0.022812, 0.028681, 0.046117, 0.10017, 0.24956, 0.64803", \
+                        "0.032086, 0.035711, 0.043995, 0.061368, 0.10594, 0.24966, 0.64801", \
+                        "0.052394, 0.057970, 0.070243, 0.095177, 0.14244, 0.26176, 0.64800", \
+                        "0.088200, 0.096789, 0.11536, 0.15282, 0.22107, 0.34444, 0.66891", \
+                        "0.15461, 0.16803, 0.19625, 0.25238, 0.35449, 0.53230, 0.84765");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011828, 0.013506, 0.017908, 0.029405, 0.059771, 0.14055, 0.35575", \
-                        "0.011636, 0.013290, 0.017675, 0.029211, 0.059659, 0.14051, 0.35574", \
-                        "0.011515, 0.013135, 0.017480, 0.028969, 0.059471, 0.14041, 0.35570", \
-                        "0.011427, 0.013050, 0.017353, 0.028787, 0.059235, 0.14023, 0.35562", \
-                        "0.011399, 0.013006, 0.017282, 0.028670, 0.059041, 0.13999, 0.35547", \
-                        "0.011942, 0.013459, 0.017604, 0.028838, 0.059049, 0.13986, 0.35531", \
-                        "0.014602, 0.015894, 0.019655, 0.030379, 0.059996, 0.14030, 0.35544");
+                    values ("0.013369, 0.015051, 0.019438, 0.030897, 0.061228, 0.14198, 0.35678", \
+                        "0.013149, 0.014815, 0.019209, 0.030733, 0.061142, 0.14195, 0.35677", \
+                        "0.013001, 0.014636, 0.018984, 0.030500, 0.060983, 0.14187, 0.35675", \
+                        "0.012901, 0.014521, 0.018829, 0.030279, 0.060755, 0.14172, 0.35669", \
+                        "0.012851, 0.014456, 0.018737, 0.030129, 0.060531, 0.14150, 0.35659", \
+                        "0.013359, 0.014879, 0.019027, 0.030272, 0.060502, 0.14133, 0.35648", \
+                        "0.015941, 0.017240, 0.021002, 0.031728, 0.061376, 0.14172, 0.35665");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00028947, -0.0012840, -0.0055143, -0.016832, -0.047051, -0.12777, -0.34334", \
-                        "0.00015221, -0.0014287, -0.0056316, -0.016925, -0.047136, -0.12785, -0.34342", \
-                        "-0.000029916, -0.0015832, -0.0057626, -0.017018, -0.047200, -0.12790, -0.34341", \
-                        "-0.00016570, -0.0017245, -0.0058892, -0.017123, -0.047260, -0.12793, -0.34349", \
-                        "-0.000027486, -0.0016292, -0.0058733, -0.017144, -0.047291, -0.12795, -0.34349", \
-                        "0.00099097, -0.00070169, -0.0051370, -0.016693, -0.047074, -0.12785, -0.34345", \
-                        "0.0042143, 0.0023877, -0.0023505, -0.014504, -0.045693, -0.12712, -0.34308");
+                    values ("0.00027022, -0.0013099, -0.0055395, -0.016851, -0.047073, -0.12779, -0.34336", \
+                        "0.00013118, -0.0014374, -0.0056489, -0.016942, -0.047154, -0.12787, -0.34343", \
+                        "-0.000039907, -0.0015949, -0.0057777, -0.017036, -0.047220, -0.12792, -0.34348", \
+                        "-0.00018619, -0.0017415, -0.0059131, -0.017136, -0.047282, -0.12796, -0.34351", \
+                        "-0.000085382, -0.0016814, -0.0059140, -0.017177, -0.047319, -0.12798, -0.34352", \
+                        "0.00082705, -0.00085281, -0.0052617, -0.016783, -0.047132, -0.12789, -0.34348", \
+                        "0.0038469, 0.0020395, -0.0026599, -0.014758, -0.045871, -0.12722, -0.34313");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.057016, 0.069563, 0.10244, 0.18808, 0.41416, 1.0158, 2.6215", \
-                        "0.061327, 0.073716, 0.10643, 0.19242, 0.41900, 1.0211, 2.6270", \
-                        "0.072167, 0.084434, 0.11678, 0.20248, 0.42939, 1.0321, 2.6384", \
-                        "0.095305, 0.10847, 0.14084, 0.22616, 0.45280, 1.0559, 2.6627", \
-                        "0.13486, 0.15237, 0.19227, 0.28150, 0.50806, 1.1110, 2.7184", \
-                        "0.20381, 0.22881, 0.28449, 0.39823, 0.63689, 1.2401, 2.8476", \
-                        "0.34428, 0.37733, 0.45273, 0.60960, 0.91256, 1.5399, 3.1476");
+                    values ("0.066390, 0.079666, 0.11416, 0.20403, 0.44107, 1.0724, 2.7572", \
+                        "0.070365, 0.083489, 0.11811, 0.20839, 0.44603, 1.0777, 2.7626", \
+                        "0.080935, 0.093977, 0.12818, 0.21838, 0.45660, 1.0888, 2.7740", \
+                        "0.10482, 0.11796, 0.15198, 0.24173, 0.47987, 1.1126, 2.7985", \
+                        "0.14650, 0.16388, 0.20443, 0.29681, 0.53479, 1.1677, 2.8543", \
+                        "0.22001, 0.24439, 0.29977, 0.41548, 0.66332, 1.2965, 2.9833", \
+                        "0.36702, 0.39903, 0.47352, 0.63172, 0.94222, 1.5959, 3.2830");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012275, 0.014495, 0.020100, 0.034213, 0.070778, 0.16758, 0.42556", \
-                        "0.016667, 0.018984, 0.024376, 0.038406, 0.074960, 0.17175, 0.42974", \
-                        "0.022315, 0.025759, 0.033312, 0.048402, 0.084807, 0.18154, 0.43950", \
-                        "0.026972, 0.032146, 0.043632, 0.066413, 0.10798, 0.20437, 0.46215", \
-                        "0.024956, 0.032812, 0.050317, 0.085215, 0.14840, 0.25784, 0.51482", \
-                        "0.0014957, 0.013393, 0.039991, 0.093281, 0.19015, 0.35556, 0.63787", \
-                        "-0.080856, -0.062760, -0.022223, 0.059009, 0.20696, 0.46017, 0.87975");
+                    values ("0.014918, 0.017457, 0.023852, 0.039954, 0.081712, 0.19232, 0.48693", \
+                        "0.019479, 0.021845, 0.028058, 0.044109, 0.085876, 0.19650, 0.49115", \
+                        "0.026355, 0.029873, 0.037704, 0.054055, 0.095714, 0.20630, 0.50091", \
+                        "0.033005, 0.038316, 0.050141, 0.073973, 0.11881, 0.22908, 0.52356", \
+                        "0.034293, 0.042215, 0.060127, 0.096476, 0.16320, 0.28225, 0.57601", \
+                        "0.015816, 0.027614, 0.054664, 0.10994, 0.21193, 0.38767, 0.69816", \
+                        "-0.059184, -0.041219, -0.00043740, 0.083192, 0.23829, 0.50689, 0.95475");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049451, 0.066073, 0.11040, 0.22856, 0.54371, 1.3848, 3.6313", \
-                        "0.049392, 0.066022, 0.11031, 0.22868, 0.54356, 1.3848, 3.6313", \
-                        "0.049605, 0.066096, 0.11035, 0.22863, 0.54364, 1.3848, 3.6313", \
-                        "0.055636, 0.070406, 0.11186, 0.22872, 0.54364, 1.3850, 3.6313", \
-                        "0.076299, 0.091086, 0.12829, 0.23466, 0.54374, 1.3850, 3.6312", \
-                        "0.11584, 0.13336, 0.17568, 0.27689, 0.55705, 1.3848, 3.6314", \
-                        "0.17904, 0.20130, 0.25631, 0.37909, 0.65186, 1.4089, 3.6313");
+                    values ("0.060033, 0.077610, 0.12444, 0.24931, 0.58175, 1.4699, 3.8412", \
+                        "0.059986, 0.077563, 0.12450, 0.24923, 0.58177, 1.4698, 3.8412", \
+                        "0.059975, 0.077588, 0.12445, 0.24906, 0.58187, 1.4697, 3.8412", \
+                        "0.065037, 0.081043, 0.12526, 0.24906, 0.58184, 1.4698, 3.8412", \
+                        "0.086506, 0.10167, 0.14055, 0.25417, 0.58181, 1.4699, 3.8411", \
+                        "0.12795, 0.14553, 0.18881, 0.29430, 0.59359, 1.4699, 3.8412", \
+                        "0.19498, 0.21719, 0.27290, 0.39915, 0.68471, 1.4907, 3.8412");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091069, 0.011734, 0.018563, 0.036303, 0.083650, 0.21039, 0.54894", \
-                        "0.011112, 0.013122, 0.019019, 0.036246, 0.083657, 0.21040, 0.54891", \
-                        "0.017291, 0.019699, 0.025115, 0.039044, 0.083635, 0.21040, 0.54891", \
-                        "0.027731, 0.031355, 0.039322, 0.055160, 0.091316, 0.21041, 0.54903", \
-                        "0.045681, 0.051278, 0.063450, 0.087259, 0.13020, 0.22673, 0.54909", \
-                        "0.077912, 0.086569, 0.10519, 0.14116, 0.20568, 0.31564, 0.57934", \
-                        "0.13847, 0.15248, 0.18134, 0.23594, 0.33218, 0.49794, 0.77570");
+                    values ("0.012194, 0.015273, 0.023236, 0.044177, 0.10010, 0.24955, 0.64799", \
+                        "0.013602, 0.016150, 0.023358, 0.044136, 0.10014, 0.24953, 0.64777", \
+                        "0.020282, 0.022812, 0.028681, 0.046117, 0.10017, 0.24956, 0.64803", \
+                        "0.032086, 0.035711, 0.043995, 0.061368, 0.10594, 0.24966, 0.64801", \
+                        "0.052394, 0.057970, 0.070243, 0.095177, 0.14244, 0.26176, 0.64800", \
+                        "0.088200, 0.096789, 0.11536, 0.15282, 0.22107, 0.34444, 0.66891", \
+                        "0.15461, 0.16803, 0.19625, 0.25238, 0.35449, 0.53230, 0.84765");
                 }
             }
         }

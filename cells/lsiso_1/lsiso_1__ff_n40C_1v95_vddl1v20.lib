@@ -52,7 +52,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
     }
     cell ("gatelabs__lsiso_1") {
         area : 47.546;
-        cell_leakage_power : 0.032672;
+        cell_leakage_power : 0.032671;
         leakage_power () {
             value : 0.034703;
             when : "!A&!SLEEP";
@@ -66,7 +66,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.031514;
+            value : 0.031513;
             when : "A&SLEEP";
         }
         is_level_shifter : true;
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0045341;
-            rise_capacitance : 0.0045304;
-            fall_capacitance : 0.0045378;
+            capacitance : 0.0045779;
+            rise_capacitance : 0.0045776;
+            fall_capacitance : 0.0045782;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022076;
-            rise_capacitance : 0.0022062;
-            fall_capacitance : 0.0022091;
+            capacitance : 0.0023195;
+            rise_capacitance : 0.0023157;
+            fall_capacitance : 0.0023232;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.072551;
+            max_capacitance : 0.066813;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.085649, 0.098618, 0.13193, 0.21879, 0.44624, 1.0488, 2.6549", \
-                        "0.092563, 0.10555, 0.13881, 0.22565, 0.45310, 1.0557, 2.6618", \
-                        "0.10922, 0.12216, 0.15528, 0.24188, 0.46937, 1.0722, 2.6784", \
-                        "0.14975, 0.16248, 0.19523, 0.28141, 0.50883, 1.1121, 2.7188", \
-                        "0.24416, 0.25653, 0.28872, 0.37411, 0.60117, 1.2047, 2.8119", \
-                        "0.44836, 0.46121, 0.49276, 0.57695, 0.80271, 1.4057, 3.0133", \
-                        "0.88667, 0.90141, 0.93319, 1.0160, 1.2401, 1.8415, 3.4485");
+                    values ("0.097319, 0.11069, 0.14543, 0.23627, 0.47437, 1.1062, 2.7913", \
+                        "0.10436, 0.11772, 0.15242, 0.24328, 0.48143, 1.1133, 2.7983", \
+                        "0.12097, 0.13431, 0.16888, 0.25965, 0.49794, 1.1299, 2.8151", \
+                        "0.16127, 0.17446, 0.20874, 0.29917, 0.53757, 1.1701, 2.8555", \
+                        "0.25615, 0.26905, 0.30284, 0.39266, 0.63086, 1.2637, 2.9497", \
+                        "0.46031, 0.47330, 0.50640, 0.59520, 0.83238, 1.4650, 3.1514", \
+                        "0.89278, 0.90671, 0.93959, 1.0271, 1.2628, 1.8941, 3.5803");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.38765, 0.39318, 0.40492, 0.42774, 0.47273, 0.57332, 0.83149", \
-                        "0.39257, 0.39808, 0.40984, 0.43267, 0.47762, 0.57824, 0.83654", \
-                        "0.40790, 0.41342, 0.42515, 0.44797, 0.49296, 0.59360, 0.85176", \
-                        "0.44929, 0.45477, 0.46653, 0.48932, 0.53432, 0.63497, 0.89317", \
-                        "0.55051, 0.55599, 0.56767, 0.59040, 0.63531, 0.73590, 0.99416", \
-                        "0.78943, 0.79493, 0.80660, 0.82938, 0.87432, 0.97487, 1.2330", \
-                        "1.3445, 1.3500, 1.3617, 1.3844, 1.4294, 1.5300, 1.7881");
+                    values ("0.37996, 0.38550, 0.39759, 0.42189, 0.47138, 0.58475, 0.87793", \
+                        "0.38506, 0.39065, 0.40276, 0.42705, 0.47653, 0.58992, 0.88313", \
+                        "0.40050, 0.40605, 0.41810, 0.44242, 0.49191, 0.60532, 0.89851", \
+                        "0.44158, 0.44715, 0.45921, 0.48351, 0.53301, 0.64641, 0.93964", \
+                        "0.54236, 0.54788, 0.55992, 0.58416, 0.63360, 0.74694, 1.0401", \
+                        "0.78060, 0.78612, 0.79814, 0.82241, 0.87189, 0.98516, 1.2783", \
+                        "1.3305, 1.3360, 1.3481, 1.3723, 1.4219, 1.5352, 1.8281");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051877, 0.067823, 0.11122, 0.22860, 0.54333, 1.3846, 3.6309", \
-                        "0.051849, 0.067766, 0.11112, 0.22853, 0.54345, 1.3846, 3.6309", \
-                        "0.051870, 0.067812, 0.11119, 0.22847, 0.54345, 1.3846, 3.6310", \
-                        "0.051913, 0.067834, 0.11123, 0.22846, 0.54345, 1.3846, 3.6310", \
-                        "0.054198, 0.068920, 0.11139, 0.22874, 0.54350, 1.3847, 3.6309", \
-                        "0.063549, 0.075555, 0.11352, 0.22876, 0.54343, 1.3847, 3.6311", \
-                        "0.075269, 0.085772, 0.11875, 0.22915, 0.54375, 1.3848, 3.6311");
+                    values ("0.061956, 0.078908, 0.12486, 0.24930, 0.58162, 1.4696, 3.8410", \
+                        "0.061995, 0.078909, 0.12490, 0.24925, 0.58165, 1.4696, 3.8409", \
+                        "0.061937, 0.078828, 0.12485, 0.24924, 0.58168, 1.4695, 3.8408", \
+                        "0.061938, 0.078889, 0.12491, 0.24919, 0.58169, 1.4696, 3.8409", \
+                        "0.063057, 0.079393, 0.12494, 0.24933, 0.58173, 1.4697, 3.8409", \
+                        "0.069877, 0.083932, 0.12642, 0.24953, 0.58169, 1.4697, 3.8409", \
+                        "0.080749, 0.092529, 0.13034, 0.24976, 0.58207, 1.4696, 3.8409");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023972, 0.027492, 0.035443, 0.053331, 0.096813, 0.21581, 0.55022", \
-                        "0.024003, 0.027498, 0.035439, 0.053320, 0.096807, 0.21580, 0.55023", \
-                        "0.023991, 0.027473, 0.035459, 0.053342, 0.096848, 0.21578, 0.55022", \
-                        "0.023985, 0.027483, 0.035474, 0.053371, 0.096834, 0.21582, 0.55018", \
-                        "0.024011, 0.027500, 0.035479, 0.053382, 0.096851, 0.21582, 0.55021", \
-                        "0.024008, 0.027502, 0.035481, 0.053385, 0.096852, 0.21580, 0.55016", \
-                        "0.024010, 0.027523, 0.035498, 0.053358, 0.096857, 0.21581, 0.55022");
+                    values ("0.026983, 0.030654, 0.039333, 0.059779, 0.11120, 0.25207, 0.64419", \
+                        "0.026980, 0.030677, 0.039350, 0.059797, 0.11120, 0.25209, 0.64400", \
+                        "0.026995, 0.030659, 0.039350, 0.059841, 0.11117, 0.25208, 0.64400", \
+                        "0.026984, 0.030683, 0.039376, 0.059849, 0.11119, 0.25207, 0.64414", \
+                        "0.026991, 0.030671, 0.039375, 0.059855, 0.11119, 0.25207, 0.64397", \
+                        "0.026988, 0.030664, 0.039388, 0.059859, 0.11121, 0.25207, 0.64394", \
+                        "0.026997, 0.030668, 0.039394, 0.059863, 0.11116, 0.25209, 0.64394");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033260, 0.034934, 0.039368, 0.051004, 0.081570, 0.16249, 0.37774", \
-                        "0.033227, 0.034899, 0.039326, 0.050962, 0.081530, 0.16245, 0.37771", \
-                        "0.033493, 0.035158, 0.039566, 0.051166, 0.081742, 0.16269, 0.37796", \
-                        "0.035201, 0.036839, 0.041199, 0.052741, 0.083309, 0.16433, 0.37967", \
-                        "0.041278, 0.042866, 0.047134, 0.058586, 0.089098, 0.17016, 0.38559", \
-                        "0.055189, 0.056694, 0.060867, 0.072158, 0.10253, 0.18353, 0.39907", \
-                        "0.084078, 0.085557, 0.089620, 0.10075, 0.13085, 0.21166, 0.42723");
+                    values ("0.030643, 0.032304, 0.036714, 0.048289, 0.078758, 0.15959, 0.37442", \
+                        "0.030615, 0.032275, 0.036680, 0.048258, 0.078737, 0.15958, 0.37440", \
+                        "0.030857, 0.032511, 0.036900, 0.048465, 0.078958, 0.15982, 0.37465", \
+                        "0.032375, 0.034005, 0.038351, 0.049876, 0.080393, 0.16132, 0.37620", \
+                        "0.037883, 0.039479, 0.043768, 0.055209, 0.085702, 0.16669, 0.38166", \
+                        "0.050315, 0.051876, 0.056067, 0.067381, 0.097759, 0.17873, 0.39383", \
+                        "0.075395, 0.076920, 0.081038, 0.092215, 0.12235, 0.20317, 0.41840");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051389, 0.049941, 0.046003, 0.035083, 0.0051229, -0.075547, -0.29116", \
-                        "0.050758, 0.049298, 0.045352, 0.034420, 0.0044739, -0.076202, -0.29174", \
-                        "0.050036, 0.048575, 0.044635, 0.033694, 0.0037265, -0.076935, -0.29255", \
-                        "0.049468, 0.048024, 0.044051, 0.033103, 0.0031291, -0.077513, -0.29312", \
-                        "0.049063, 0.047598, 0.043638, 0.032681, 0.0026955, -0.077951, -0.29353", \
-                        "0.048725, 0.047272, 0.043298, 0.032347, 0.0023747, -0.078259, -0.29385", \
-                        "0.052247, 0.050803, 0.046804, 0.035848, 0.0058782, -0.074744, -0.29032");
+                    values ("0.045784, 0.044310, 0.040316, 0.029318, -0.00070944, -0.081390, -0.29698", \
+                        "0.045233, 0.043761, 0.039769, 0.028765, -0.0012593, -0.081936, -0.29752", \
+                        "0.044586, 0.043104, 0.039094, 0.028098, -0.0019171, -0.082587, -0.29817", \
+                        "0.044016, 0.042531, 0.038523, 0.027515, -0.0025072, -0.083171, -0.29875", \
+                        "0.043603, 0.042122, 0.038112, 0.027083, -0.0029371, -0.083608, -0.29918", \
+                        "0.043285, 0.041809, 0.037783, 0.026765, -0.0032523, -0.083922, -0.29951", \
+                        "0.046753, 0.045246, 0.041243, 0.030203, 0.00020556, -0.080440, -0.29602");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.085649, 0.098618, 0.13193, 0.21879, 0.44624, 1.0488, 2.6549", \
-                        "0.092563, 0.10555, 0.13881, 0.22565, 0.45310, 1.0557, 2.6618", \
-                        "0.10922, 0.12216, 0.15528, 0.24188, 0.46937, 1.0722, 2.6784", \
-                        "0.14975, 0.16248, 0.19523, 0.28141, 0.50883, 1.1121, 2.7188", \
-                        "0.24416, 0.25653, 0.28872, 0.37411, 0.60117, 1.2047, 2.8119", \
-                        "0.44836, 0.46121, 0.49276, 0.57695, 0.80271, 1.4057, 3.0133", \
-                        "0.88667, 0.90141, 0.93319, 1.0160, 1.2401, 1.8415, 3.4485");
+                    values ("0.097319, 0.11069, 0.14543, 0.23627, 0.47437, 1.1062, 2.7913", \
+                        "0.10436, 0.11772, 0.15242, 0.24328, 0.48143, 1.1133, 2.7983", \
+                        "0.12097, 0.13431, 0.16888, 0.25965, 0.49794, 1.1299, 2.8151", \
+                        "0.16127, 0.17446, 0.20874, 0.29917, 0.53757, 1.1701, 2.8555", \
+                        "0.25615, 0.26905, 0.30284, 0.39266, 0.63086, 1.2637, 2.9497", \
+                        "0.46031, 0.47330, 0.50640, 0.59520, 0.83238, 1.4650, 3.1514", \
+                        "0.89278, 0.90671, 0.93959, 1.0271, 1.2628, 1.8941, 3.5803");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.38765, 0.39318, 0.40492, 0.42774, 0.47273, 0.57332, 0.83149", \
-                        "0.39257, 0.39808, 0.40984, 0.43267, 0.47762, 0.57824, 0.83654", \
-                        "0.40790, 0.41342, 0.42515, 0.44797, 0.49296, 0.59360, 0.85176", \
-                        "0.44929, 0.45477, 0.46653, 0.48932, 0.53432, 0.63497, 0.89317", \
-                        "0.55051, 0.55599, 0.56767, 0.59040, 0.63531, 0.73590, 0.99416", \
-                        "0.78943, 0.79493, 0.80660, 0.82938, 0.87432, 0.97487, 1.2330", \
-                        "1.3445, 1.3500, 1.3617, 1.3844, 1.4294, 1.5300, 1.7881");
+                    values ("0.37996, 0.38550, 0.39759, 0.42189, 0.47138, 0.58475, 0.87793", \
+                        "0.38506, 0.39065, 0.40276, 0.42705, 0.47653, 0.58992, 0.88313", \
+                        "0.40050, 0.40605, 0.41810, 0.44242, 0.49191, 0.60532, 0.89851", \
+                        "0.44158, 0.44715, 0.45921, 0.48351, 0.53301, 0.64641, 0.93964", \
+                        "0.54236, 0.54788, 0.55992, 0.58416, 0.63360, 0.74694, 1.0401", \
+                        "0.78060, 0.78612, 0.79814, 0.82241, 0.87189, 0.98516, 1.2783", \
+                        "1.3305, 1.3360, 1.3481, 1.3723, 1.4219, 1.5352, 1.8281");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051877, 0.067823, 0.11122, 0.22860, 0.54333, 1.3846, 3.6309", \
-                        "0.051849, 0.067766, 0.11112, 0.22853, 0.54345, 1.3846, 3.6309", \
-                        "0.051870, 0.067812, 0.11119, 0.22847, 0.54345, 1.3846, 3.6310", \
-                        "0.051913, 0.067834, 0.11123, 0.22846, 0.54345, 1.3846, 3.6310", \
-                        "0.054198, 0.068920, 0.11139, 0.22874, 0.54350, 1.3847, 3.6309", \
-                        "0.063549, 0.075555, 0.11352, 0.22876, 0.54343, 1.3847, 3.6311", \
-                        "0.075269, 0.085772, 0.11875, 0.22915, 0.54375, 1.3848, 3.6311");
+                    values ("0.061956, 0.078908, 0.12486, 0.24930, 0.58162, 1.4696, 3.8410", \
+                        "0.061995, 0.078909, 0.12490, 0.24925, 0.58165, 1.4696, 3.8409", \
+                        "0.061937, 0.078828, 0.12485, 0.24924, 0.58168, 1.4695, 3.8408", \
+                        "0.061938, 0.078889, 0.12491, 0.24919, 0.58169, 1.4696, 3.8409", \
+                        "0.063057, 0.079393, 0.12494, 0.24933, 0.58173, 1.4697, 3.8409", \
+                        "0.069877, 0.083932, 0.12642, 0.24953, 0.58169, 1.4697, 3.8409", \
+                        "0.080749, 0.092529, 0.13034, 0.24976, 0.58207, 1.4696, 3.8409");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023972, 0.027492, 0.035443, 0.053331, 0.096813, 0.21581, 0.55022", \
-                        "0.024003, 0.027498, 0.035439, 0.053320, 0.096807, 0.21580, 0.55023", \
-                        "0.023991, 0.027473, 0.035459, 0.053342, 0.096848, 0.21578, 0.55022", \
-                        "0.023985, 0.027483, 0.035474, 0.053371, 0.096834, 0.21582, 0.55018", \
-                        "0.024011, 0.027500, 0.035479, 0.053382, 0.096851, 0.21582, 0.55021", \
-                        "0.024008, 0.027502, 0.035481, 0.053385, 0.096852, 0.21580, 0.55016", \
-                        "0.024010, 0.027523, 0.035498, 0.053358, 0.096857, 0.21581, 0.55022");
+                    values ("0.026983, 0.030654, 0.039333, 0.059779, 0.11120, 0.25207, 0.64419", \
+                        "0.026980, 0.030677, 0.039350, 0.059797, 0.11120, 0.25209, 0.64400", \
+                        "0.026995, 0.030659, 0.039350, 0.059841, 0.11117, 0.25208, 0.64400", \
+                        "0.026984, 0.030683, 0.039376, 0.059849, 0.11119, 0.25207, 0.64414", \
+                        "0.026991, 0.030671, 0.039375, 0.059855, 0.11119, 0.25207, 0.64397", \
+                        "0.026988, 0.030664, 0.039388, 0.059859, 0.11121, 0.25207, 0.64394", \
+                        "0.026997, 0.030668, 0.039394, 0.059863, 0.11116, 0.25209, 0.64394");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056607, 0.069160, 0.10194, 0.18766, 0.41363, 1.0153, 2.6210", \
-                        "0.060868, 0.073285, 0.10599, 0.19191, 0.41854, 1.0206, 2.6265", \
-                        "0.071878, 0.084085, 0.11642, 0.20205, 0.42899, 1.0316, 2.6379", \
-                        "0.095106, 0.10826, 0.14056, 0.22581, 0.45248, 1.0556, 2.6625", \
-                        "0.13473, 0.15223, 0.19211, 0.28127, 0.50780, 1.1107, 2.7182", \
-                        "0.20374, 0.22872, 0.28437, 0.39808, 0.63665, 1.2398, 2.8473", \
-                        "0.34420, 0.37726, 0.45264, 0.60949, 0.91242, 1.5397, 3.1474");
+                    values ("0.065925, 0.079207, 0.11367, 0.20352, 0.44063, 1.0719, 2.7567", \
+                        "0.069931, 0.083049, 0.11765, 0.20793, 0.44561, 1.0772, 2.7622", \
+                        "0.080647, 0.093575, 0.12778, 0.21799, 0.45618, 1.0884, 2.7737", \
+                        "0.10461, 0.11772, 0.15170, 0.24146, 0.47955, 1.1124, 2.7982", \
+                        "0.14637, 0.16374, 0.20426, 0.29661, 0.53455, 1.1675, 2.8541", \
+                        "0.21993, 0.24432, 0.29967, 0.41534, 0.66312, 1.2962, 2.9831", \
+                        "0.36695, 0.39896, 0.47344, 0.63164, 0.94210, 1.5958, 3.2828");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012300, 0.014520, 0.020126, 0.034234, 0.070793, 0.16758, 0.42557", \
-                        "0.016696, 0.019013, 0.024402, 0.038427, 0.074968, 0.17176, 0.42971", \
-                        "0.022374, 0.025795, 0.033341, 0.048419, 0.084818, 0.18155, 0.43950", \
-                        "0.026978, 0.032188, 0.043663, 0.066425, 0.10799, 0.20438, 0.46218", \
-                        "0.024966, 0.032838, 0.050328, 0.085223, 0.14844, 0.25785, 0.51482", \
-                        "0.0014853, 0.013386, 0.039990, 0.093291, 0.19016, 0.35556, 0.63787", \
-                        "-0.080916, -0.062802, -0.022201, 0.059001, 0.20695, 0.46017, 0.87975");
+                    values ("0.014940, 0.017480, 0.023875, 0.039969, 0.081711, 0.19232, 0.48694", \
+                        "0.019503, 0.021868, 0.028080, 0.044123, 0.085877, 0.19650, 0.49114", \
+                        "0.026376, 0.029885, 0.037717, 0.054067, 0.095717, 0.20630, 0.50091", \
+                        "0.033018, 0.038322, 0.050139, 0.073975, 0.11881, 0.22909, 0.52353", \
+                        "0.034285, 0.042172, 0.060125, 0.096473, 0.16320, 0.28224, 0.57601", \
+                        "0.015776, 0.027583, 0.054646, 0.10993, 0.21193, 0.38767, 0.69816", \
+                        "-0.059254, -0.041282, -0.00047686, 0.083173, 0.23829, 0.50688, 0.95474");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049188, 0.065775, 0.11004, 0.22840, 0.54334, 1.3846, 3.6310", \
-                        "0.049158, 0.065825, 0.11018, 0.22815, 0.54343, 1.3846, 3.6309", \
-                        "0.049378, 0.065906, 0.11020, 0.22824, 0.54343, 1.3846, 3.6310", \
-                        "0.055492, 0.070189, 0.11161, 0.22837, 0.54326, 1.3846, 3.6308", \
-                        "0.076287, 0.090846, 0.12827, 0.23439, 0.54349, 1.3846, 3.6310", \
-                        "0.11606, 0.13337, 0.17563, 0.27669, 0.55680, 1.3847, 3.6310", \
-                        "0.17917, 0.20143, 0.25635, 0.37898, 0.65169, 1.4086, 3.6311");
+                    values ("0.059751, 0.077414, 0.12423, 0.24900, 0.58164, 1.4696, 3.8410", \
+                        "0.059766, 0.077320, 0.12424, 0.24898, 0.58165, 1.4695, 3.8408", \
+                        "0.059780, 0.077339, 0.12428, 0.24892, 0.58158, 1.4696, 3.8409", \
+                        "0.064944, 0.080786, 0.12514, 0.24902, 0.58166, 1.4695, 3.8410", \
+                        "0.086420, 0.10176, 0.14031, 0.25406, 0.58151, 1.4697, 3.8410", \
+                        "0.12798, 0.14572, 0.18873, 0.29422, 0.59338, 1.4697, 3.8410", \
+                        "0.19513, 0.21730, 0.27290, 0.39907, 0.68454, 1.4904, 3.8409");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091265, 0.011748, 0.018551, 0.036283, 0.083623, 0.21040, 0.54900", \
-                        "0.011099, 0.013109, 0.018993, 0.036216, 0.083614, 0.21034, 0.54906", \
-                        "0.017233, 0.019636, 0.025030, 0.039007, 0.083610, 0.21035, 0.54899", \
-                        "0.027596, 0.031254, 0.039245, 0.055084, 0.091278, 0.21039, 0.54901", \
-                        "0.045501, 0.051142, 0.063336, 0.087187, 0.13017, 0.22674, 0.54907", \
-                        "0.077698, 0.086388, 0.10509, 0.14108, 0.20565, 0.31562, 0.57934", \
-                        "0.13821, 0.15229, 0.18133, 0.23586, 0.33214, 0.49792, 0.77570");
+                    values ("0.012205, 0.015270, 0.023216, 0.044136, 0.10010, 0.24948, 0.64800", \
+                        "0.013587, 0.016131, 0.023328, 0.044098, 0.10008, 0.24952, 0.64789", \
+                        "0.020233, 0.022754, 0.028581, 0.046040, 0.10013, 0.24956, 0.64804", \
+                        "0.032003, 0.035610, 0.043919, 0.061325, 0.10594, 0.24956, 0.64796", \
+                        "0.052216, 0.057842, 0.070143, 0.095122, 0.14243, 0.26174, 0.64802", \
+                        "0.088031, 0.096640, 0.11525, 0.15276, 0.22105, 0.34443, 0.66892", \
+                        "0.15445, 0.16789, 0.19616, 0.25232, 0.35446, 0.53229, 0.84765");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011802, 0.013479, 0.017880, 0.029376, 0.059745, 0.14052, 0.35572", \
-                        "0.011609, 0.013264, 0.017648, 0.029201, 0.059631, 0.14045, 0.35571", \
-                        "0.011487, 0.013128, 0.017453, 0.028966, 0.059442, 0.14038, 0.35567", \
-                        "0.011400, 0.013021, 0.017329, 0.028753, 0.059214, 0.14020, 0.35559", \
-                        "0.011370, 0.012976, 0.017255, 0.028641, 0.059012, 0.13997, 0.35544", \
-                        "0.011915, 0.013430, 0.017576, 0.028811, 0.059019, 0.13983, 0.35528", \
-                        "0.014574, 0.015867, 0.019628, 0.030350, 0.059969, 0.14027, 0.35541");
+                    values ("0.013342, 0.015024, 0.019411, 0.030871, 0.061200, 0.14196, 0.35676", \
+                        "0.013122, 0.014787, 0.019183, 0.030705, 0.061114, 0.14192, 0.35675", \
+                        "0.012974, 0.014610, 0.018956, 0.030473, 0.060956, 0.14184, 0.35672", \
+                        "0.012873, 0.014493, 0.018802, 0.030252, 0.060727, 0.14169, 0.35667", \
+                        "0.012823, 0.014428, 0.018709, 0.030101, 0.060503, 0.14148, 0.35657", \
+                        "0.013332, 0.014851, 0.019000, 0.030244, 0.060474, 0.14130, 0.35646", \
+                        "0.015914, 0.017214, 0.020975, 0.031701, 0.061349, 0.14169, 0.35662");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00031996, -0.0012536, -0.0054844, -0.016802, -0.047031, -0.12773, -0.34333", \
-                        "0.00017411, -0.0013941, -0.0056007, -0.016895, -0.047107, -0.12782, -0.34339", \
-                        "0.0000019114, -0.0015518, -0.0057322, -0.016983, -0.047170, -0.12785, -0.34340", \
-                        "-0.00014506, -0.0016973, -0.0058599, -0.017094, -0.047231, -0.12791, -0.34349", \
-                        "-0.0000019396, -0.0016023, -0.0058408, -0.017115, -0.047265, -0.12792, -0.34346", \
-                        "0.0010123, -0.00067728, -0.0051115, -0.016667, -0.047045, -0.12782, -0.34342", \
-                        "0.0042364, 0.0024102, -0.0023267, -0.014477, -0.045665, -0.12709, -0.34305");
+                    values ("0.00029890, -0.0012813, -0.0055113, -0.016822, -0.047045, -0.12776, -0.34333", \
+                        "0.00016090, -0.0014080, -0.0056199, -0.016914, -0.047125, -0.12784, -0.34341", \
+                        "-0.000010230, -0.0015657, -0.0057490, -0.017007, -0.047192, -0.12789, -0.34345", \
+                        "-0.00015850, -0.0017137, -0.0058849, -0.017108, -0.047254, -0.12793, -0.34348", \
+                        "-0.000059487, -0.0016552, -0.0058872, -0.017150, -0.047291, -0.12795, -0.34349", \
+                        "0.00085132, -0.00082802, -0.0052359, -0.016756, -0.047105, -0.12786, -0.34345", \
+                        "0.0038696, 0.0020631, -0.0026353, -0.014732, -0.045844, -0.12719, -0.34311");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056607, 0.069160, 0.10194, 0.18766, 0.41363, 1.0153, 2.6210", \
-                        "0.060868, 0.073285, 0.10599, 0.19191, 0.41854, 1.0206, 2.6265", \
-                        "0.071878, 0.084085, 0.11642, 0.20205, 0.42899, 1.0316, 2.6379", \
-                        "0.095106, 0.10826, 0.14056, 0.22581, 0.45248, 1.0556, 2.6625", \
-                        "0.13473, 0.15223, 0.19211, 0.28127, 0.50780, 1.1107, 2.7182", \
-                        "0.20374, 0.22872, 0.28437, 0.39808, 0.63665, 1.2398, 2.8473", \
-                        "0.34420, 0.37726, 0.45264, 0.60949, 0.91242, 1.5397, 3.1474");
+                    values ("0.065925, 0.079207, 0.11367, 0.20352, 0.44063, 1.0719, 2.7567", \
+                        "0.069931, 0.083049, 0.11765, 0.20793, 0.44561, 1.0772, 2.7622", \
+                        "0.080647, 0.093575, 0.12778, 0.21799, 0.45618, 1.0884, 2.7737", \
+                        "0.10461, 0.11772, 0.15170, 0.24146, 0.47955, 1.1124, 2.7982", \
+                        "0.14637, 0.16374, 0.20426, 0.29661, 0.53455, 1.1675, 2.8541", \
+                        "0.21993, 0.24432, 0.29967, 0.41534, 0.66312, 1.2962, 2.9831", \
+                        "0.36695, 0.39896, 0.47344, 0.63164, 0.94210, 1.5958, 3.2828");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012300, 0.014520, 0.020126, 0.034234, 0.070793, 0.16758, 0.42557", \
-                        "0.016696, 0.019013, 0.024402, 0.038427, 0.074968, 0.17176, 0.42971", \
-                        "0.022374, 0.025795, 0.033341, 0.048419, 0.084818, 0.18155, 0.43950", \
-                        "0.026978, 0.032188, 0.043663, 0.066425, 0.10799, 0.20438, 0.46218", \
-                        "0.024966, 0.032838, 0.050328, 0.085223, 0.14844, 0.25785, 0.51482", \
-                        "0.0014853, 0.013386, 0.039990, 0.093291, 0.19016, 0.35556, 0.63787", \
-                        "-0.080916, -0.062802, -0.022201, 0.059001, 0.20695, 0.46017, 0.87975");
+                    values ("0.014940, 0.017480, 0.023875, 0.039969, 0.081711, 0.19232, 0.48694", \
+                        "0.019503, 0.021868, 0.028080, 0.044123, 0.085877, 0.19650, 0.49114", \
+                        "0.026376, 0.029885, 0.037717, 0.054067, 0.095717, 0.20630, 0.50091", \
+                        "0.033018, 0.038322, 0.050139, 0.073975, 0.11881, 0.22909, 0.52353", \
+                        "0.034285, 0.042172, 0.060125, 0.096473, 0.16320, 0.28224, 0.57601", \
+                        "0.015776, 0.027583, 0.054646, 0.10993, 0.21193, 0.38767, 0.69816", \
+                        "-0.059254, -0.041282, -0.00047686, 0.083173, 0.23829, 0.50688, 0.95474");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049188, 0.065775, 0.11004, 0.22840, 0.54334, 1.3846, 3.6310", \
-                        "0.049158, 0.065825, 0.11018, 0.22815, 0.54343, 1.3846, 3.6309", \
-                        "0.049378, 0.065906, 0.11020, 0.22824, 0.54343, 1.3846, 3.6310", \
-                        "0.055492, 0.070189, 0.11161, 0.22837, 0.54326, 1.3846, 3.6308", \
-                        "0.076287, 0.090846, 0.12827, 0.23439, 0.54349, 1.3846, 3.6310", \
-                        "0.11606, 0.13337, 0.17563, 0.27669, 0.55680, 1.3847, 3.6310", \
-                        "0.17917, 0.20143, 0.25635, 0.37898, 0.65169, 1.4086, 3.6311");
+                    values ("0.059751, 0.077414, 0.12423, 0.24900, 0.58164, 1.4696, 3.8410", \
+                        "0.059766, 0.077320, 0.12424, 0.24898, 0.58165, 1.4695, 3.8408", \
+                        "0.059780, 0.077339, 0.12428, 0.24892, 0.58158, 1.4696, 3.8409", \
+                        "0.064944, 0.080786, 0.12514, 0.24902, 0.58166, 1.4695, 3.8410", \
+                        "0.086420, 0.10176, 0.14031, 0.25406, 0.58151, 1.4697, 3.8410", \
+                        "0.12798, 0.14572, 0.18873, 0.29422, 0.59338, 1.4697, 3.8410", \
+                        "0.19513, 0.21730, 0.27290, 0.39907, 0.68454, 1.4904, 3.8409");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091265, 0.011748, 0.018551, 0.036283, 0.083623, 0.21040, 0.54900", \
-                        "0.011099, 0.013109, 0.018993, 0.036216, 0.083614, 0.21034, 0.54906", \
-                        "0.017233, 0.019636, 0.025030, 0.039007, 0.083610, 0.21035, 0.54899", \
-                        "0.027596, 0.031254, 0.039245, 0.055084, 0.091278, 0.21039, 0.54901", \
-                        "0.045501, 0.051142, 0.063336, 0.087187, 0.13017, 0.22674, 0.54907", \
-                        "0.077698, 0.086388, 0.10509, 0.14108, 0.20565, 0.31562, 0.57934", \
-                        "0.13821, 0.15229, 0.18133, 0.23586, 0.33214, 0.49792, 0.77570");
+                    values ("0.012205, 0.015270, 0.023216, 0.044136, 0.10010, 0.24948, 0.64800", \
+                        "0.013587, 0.016131, 0.023328, 0.044098, 0.10008, 0.24952, 0.64789", \
+                        "0.020233, 0.022754, 0.028581, 0.046040, 0.10013, 0.24956, 0.64804", \
+                        "0.032003, 0.035610, 0.043919, 0.061325, 0.10594, 0.24956, 0.64796", \
+                        "0.052216, 0.057842, 0.070143, 0.095122, 0.14243, 0.26174, 0.64802", \
+                        "0.088031, 0.096640, 0.11525, 0.15276, 0.22105, 0.34443, 0.66892", \
+                        "0.15445, 0.16789, 0.19616, 0.25232, 0.35446, 0.53229, 0.84765");
                 }
             }
         }

@@ -52,7 +52,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v40") {
     }
     cell ("gatelabs__lsiso_1") {
         area : 47.546;
-        cell_leakage_power : 0.033238;
+        cell_leakage_power : 0.033237;
         leakage_power () {
             value : 0.035224;
             when : "!A&!SLEEP";
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v40") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0046369;
-            rise_capacitance : 0.0046371;
-            fall_capacitance : 0.0046368;
+            capacitance : 0.0046786;
+            rise_capacitance : 0.0046781;
+            fall_capacitance : 0.0046790;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v40") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022085;
-            rise_capacitance : 0.0022062;
-            fall_capacitance : 0.0022107;
+            capacitance : 0.0023194;
+            rise_capacitance : 0.0023156;
+            fall_capacitance : 0.0023232;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.072556;
+            max_capacitance : 0.066812;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069451, 0.082555, 0.11613, 0.20294, 0.42983, 1.0320, 2.6378", \
-                        "0.075622, 0.088599, 0.12203, 0.20880, 0.43583, 1.0380, 2.6439", \
-                        "0.090002, 0.10280, 0.13595, 0.22256, 0.44990, 1.0525, 2.6586", \
-                        "0.12190, 0.13454, 0.16730, 0.25358, 0.48104, 1.0842, 2.6908", \
-                        "0.18632, 0.19876, 0.23103, 0.31663, 0.54374, 1.1473, 2.7544", \
-                        "0.31917, 0.33184, 0.36344, 0.44796, 0.67409, 1.2772, 2.8848", \
-                        "0.59861, 0.61311, 0.64474, 0.72782, 0.95229, 1.5540, 3.1613");
+                    values ("0.079578, 0.093059, 0.12798, 0.21863, 0.45622, 1.0877, 2.7726", \
+                        "0.085703, 0.099134, 0.13399, 0.22467, 0.46232, 1.0939, 2.7788", \
+                        "0.10010, 0.11337, 0.14802, 0.23874, 0.47681, 1.1086, 2.7937", \
+                        "0.13255, 0.14569, 0.18001, 0.27055, 0.50900, 1.1414, 2.8267", \
+                        "0.19836, 0.21132, 0.24524, 0.33517, 0.57348, 1.2063, 2.8921", \
+                        "0.33236, 0.34522, 0.37848, 0.46748, 0.70500, 1.3378, 3.0242", \
+                        "0.60774, 0.62133, 0.65419, 0.74196, 0.97806, 1.6098, 3.2961");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23953, 0.24502, 0.25673, 0.27945, 0.32434, 0.42497, 0.68325", \
-                        "0.24370, 0.24921, 0.26091, 0.28363, 0.32853, 0.42912, 0.68745", \
-                        "0.25811, 0.26359, 0.27526, 0.29796, 0.34287, 0.44351, 0.70176", \
-                        "0.29612, 0.30162, 0.31327, 0.33596, 0.38086, 0.48151, 0.73976", \
-                        "0.38804, 0.39353, 0.40516, 0.42785, 0.47274, 0.57339, 0.83162", \
-                        "0.59042, 0.59590, 0.60755, 0.63022, 0.67511, 0.77571, 1.0338", \
-                        "0.97735, 0.98289, 0.99453, 1.0173, 1.0623, 1.1630, 1.4214");
+                    values ("0.24466, 0.25022, 0.26229, 0.28651, 0.33597, 0.44935, 0.74234", \
+                        "0.24882, 0.25437, 0.26644, 0.29067, 0.34014, 0.45350, 0.74672", \
+                        "0.26283, 0.26839, 0.28042, 0.30465, 0.35410, 0.46751, 0.76067", \
+                        "0.30038, 0.30592, 0.31794, 0.34214, 0.39162, 0.50502, 0.79822", \
+                        "0.39178, 0.39729, 0.40931, 0.43351, 0.48294, 0.59631, 0.88952", \
+                        "0.59017, 0.59568, 0.60770, 0.63188, 0.68130, 0.79464, 1.0879", \
+                        "0.96736, 0.97291, 0.98496, 1.0092, 1.0588, 1.1724, 1.4656");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050317, 0.066766, 0.11067, 0.22848, 0.54332, 1.3844, 3.6309", \
-                        "0.050335, 0.066714, 0.11064, 0.22836, 0.54335, 1.3845, 3.6307", \
-                        "0.050322, 0.066781, 0.11069, 0.22849, 0.54335, 1.3845, 3.6308", \
-                        "0.050488, 0.066771, 0.11069, 0.22830, 0.54334, 1.3845, 3.6307", \
-                        "0.053078, 0.068215, 0.11115, 0.22860, 0.54332, 1.3844, 3.6310", \
-                        "0.061527, 0.074051, 0.11293, 0.22884, 0.54346, 1.3845, 3.6309", \
-                        "0.073315, 0.083758, 0.11761, 0.22918, 0.54355, 1.3848, 3.6308");
+                    values ("0.060650, 0.077960, 0.12444, 0.24918, 0.58160, 1.4695, 3.8408", \
+                        "0.060621, 0.077906, 0.12443, 0.24918, 0.58149, 1.4695, 3.8409", \
+                        "0.060511, 0.077929, 0.12439, 0.24905, 0.58160, 1.4694, 3.8407", \
+                        "0.060689, 0.077999, 0.12443, 0.24903, 0.58149, 1.4695, 3.8408", \
+                        "0.062413, 0.079071, 0.12484, 0.24905, 0.58166, 1.4696, 3.8408", \
+                        "0.068300, 0.083006, 0.12607, 0.24944, 0.58186, 1.4695, 3.8410", \
+                        "0.078358, 0.090741, 0.12938, 0.24964, 0.58220, 1.4699, 3.8410");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023882, 0.027368, 0.035347, 0.053276, 0.096804, 0.21582, 0.55023", \
-                        "0.023896, 0.027389, 0.035371, 0.053310, 0.096827, 0.21581, 0.55023", \
-                        "0.023889, 0.027400, 0.035386, 0.053319, 0.096823, 0.21582, 0.55018", \
-                        "0.023902, 0.027404, 0.035396, 0.053336, 0.096819, 0.21581, 0.55019", \
-                        "0.023900, 0.027411, 0.035397, 0.053339, 0.096831, 0.21582, 0.55020", \
-                        "0.023910, 0.027402, 0.035396, 0.053344, 0.096814, 0.21582, 0.55016", \
-                        "0.023986, 0.027486, 0.035508, 0.053422, 0.096981, 0.21610, 0.55037");
+                    values ("0.026936, 0.030610, 0.039301, 0.059822, 0.11116, 0.25207, 0.64415", \
+                        "0.026940, 0.030613, 0.039316, 0.059831, 0.11120, 0.25207, 0.64401", \
+                        "0.026943, 0.030625, 0.039331, 0.059832, 0.11121, 0.25207, 0.64384", \
+                        "0.026942, 0.030585, 0.039341, 0.059845, 0.11121, 0.25203, 0.64393", \
+                        "0.026931, 0.030622, 0.039345, 0.059810, 0.11121, 0.25207, 0.64419", \
+                        "0.026925, 0.030609, 0.039335, 0.059836, 0.11119, 0.25206, 0.64414", \
+                        "0.027035, 0.030710, 0.039461, 0.059979, 0.11140, 0.25248, 0.64439");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031044, 0.032774, 0.037270, 0.048900, 0.079383, 0.16024, 0.37546", \
-                        "0.031108, 0.032818, 0.037296, 0.048911, 0.079421, 0.16030, 0.37552", \
-                        "0.031544, 0.033227, 0.037657, 0.049262, 0.079820, 0.16074, 0.37600", \
-                        "0.033603, 0.035261, 0.039642, 0.051210, 0.081773, 0.16278, 0.37811", \
-                        "0.038872, 0.040481, 0.044778, 0.056263, 0.086778, 0.16785, 0.38328", \
-                        "0.050784, 0.052333, 0.056504, 0.067854, 0.098236, 0.17927, 0.39482", \
-                        "0.076275, 0.077757, 0.081837, 0.092998, 0.12315, 0.20402, 0.41961");
+                    values ("0.028409, 0.030105, 0.034548, 0.046097, 0.076496, 0.15729, 0.37209", \
+                        "0.028441, 0.030132, 0.034566, 0.046120, 0.076534, 0.15733, 0.37214", \
+                        "0.028873, 0.030541, 0.034946, 0.046506, 0.076968, 0.15780, 0.37263", \
+                        "0.030824, 0.032467, 0.036832, 0.048370, 0.078889, 0.15979, 0.37468", \
+                        "0.035740, 0.037347, 0.041644, 0.053109, 0.083613, 0.16460, 0.37958", \
+                        "0.046571, 0.048123, 0.052335, 0.063688, 0.094095, 0.17509, 0.39023", \
+                        "0.068743, 0.070252, 0.074386, 0.085588, 0.11577, 0.19665, 0.41195");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046431, 0.044988, 0.041058, 0.030121, 0.000097384, -0.080565, -0.29615", \
-                        "0.045599, 0.044155, 0.040215, 0.029270, -0.00075093, -0.081414, -0.29700", \
-                        "0.044889, 0.043438, 0.039483, 0.028518, -0.0014995, -0.082147, -0.29771", \
-                        "0.044376, 0.042920, 0.038954, 0.027983, -0.0020222, -0.082681, -0.29822", \
-                        "0.044094, 0.042637, 0.038673, 0.027691, -0.0023188, -0.082968, -0.29854", \
-                        "0.046380, 0.044909, 0.040971, 0.029985, -0.000026165, -0.080674, -0.29626", \
-                        "0.051481, 0.050030, 0.046041, 0.035075, 0.0050813, -0.075549, -0.29111");
+                    values ("0.042190, 0.040721, 0.036727, 0.025706, -0.0043420, -0.085027, -0.30060", \
+                        "0.041450, 0.039981, 0.035983, 0.024960, -0.0050916, -0.085763, -0.30134", \
+                        "0.040742, 0.039270, 0.035260, 0.024230, -0.0058214, -0.086489, -0.30206", \
+                        "0.040199, 0.038722, 0.034707, 0.023670, -0.0063790, -0.087045, -0.30262", \
+                        "0.039956, 0.038471, 0.034449, 0.023409, -0.0066460, -0.087309, -0.30288", \
+                        "0.041965, 0.040484, 0.036458, 0.025415, -0.0046235, -0.085287, -0.30086", \
+                        "0.046307, 0.044819, 0.040796, 0.029743, -0.00026895, -0.080928, -0.29649");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069451, 0.082555, 0.11613, 0.20294, 0.42983, 1.0320, 2.6378", \
-                        "0.075622, 0.088599, 0.12203, 0.20880, 0.43583, 1.0380, 2.6439", \
-                        "0.090002, 0.10280, 0.13595, 0.22256, 0.44990, 1.0525, 2.6586", \
-                        "0.12190, 0.13454, 0.16730, 0.25358, 0.48104, 1.0842, 2.6908", \
-                        "0.18632, 0.19876, 0.23103, 0.31663, 0.54374, 1.1473, 2.7544", \
-                        "0.31917, 0.33184, 0.36344, 0.44796, 0.67409, 1.2772, 2.8848", \
-                        "0.59861, 0.61311, 0.64474, 0.72782, 0.95229, 1.5540, 3.1613");
+                    values ("0.079578, 0.093059, 0.12798, 0.21863, 0.45622, 1.0877, 2.7726", \
+                        "0.085703, 0.099134, 0.13399, 0.22467, 0.46232, 1.0939, 2.7788", \
+                        "0.10010, 0.11337, 0.14802, 0.23874, 0.47681, 1.1086, 2.7937", \
+                        "0.13255, 0.14569, 0.18001, 0.27055, 0.50900, 1.1414, 2.8267", \
+                        "0.19836, 0.21132, 0.24524, 0.33517, 0.57348, 1.2063, 2.8921", \
+                        "0.33236, 0.34522, 0.37848, 0.46748, 0.70500, 1.3378, 3.0242", \
+                        "0.60774, 0.62133, 0.65419, 0.74196, 0.97806, 1.6098, 3.2961");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23953, 0.24502, 0.25673, 0.27945, 0.32434, 0.42497, 0.68325", \
-                        "0.24370, 0.24921, 0.26091, 0.28363, 0.32853, 0.42912, 0.68745", \
-                        "0.25811, 0.26359, 0.27526, 0.29796, 0.34287, 0.44351, 0.70176", \
-                        "0.29612, 0.30162, 0.31327, 0.33596, 0.38086, 0.48151, 0.73976", \
-                        "0.38804, 0.39353, 0.40516, 0.42785, 0.47274, 0.57339, 0.83162", \
-                        "0.59042, 0.59590, 0.60755, 0.63022, 0.67511, 0.77571, 1.0338", \
-                        "0.97735, 0.98289, 0.99453, 1.0173, 1.0623, 1.1630, 1.4214");
+                    values ("0.24466, 0.25022, 0.26229, 0.28651, 0.33597, 0.44935, 0.74234", \
+                        "0.24882, 0.25437, 0.26644, 0.29067, 0.34014, 0.45350, 0.74672", \
+                        "0.26283, 0.26839, 0.28042, 0.30465, 0.35410, 0.46751, 0.76067", \
+                        "0.30038, 0.30592, 0.31794, 0.34214, 0.39162, 0.50502, 0.79822", \
+                        "0.39178, 0.39729, 0.40931, 0.43351, 0.48294, 0.59631, 0.88952", \
+                        "0.59017, 0.59568, 0.60770, 0.63188, 0.68130, 0.79464, 1.0879", \
+                        "0.96736, 0.97291, 0.98496, 1.0092, 1.0588, 1.1724, 1.4656");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050317, 0.066766, 0.11067, 0.22848, 0.54332, 1.3844, 3.6309", \
-                        "0.050335, 0.066714, 0.11064, 0.22836, 0.54335, 1.3845, 3.6307", \
-                        "0.050322, 0.066781, 0.11069, 0.22849, 0.54335, 1.3845, 3.6308", \
-                        "0.050488, 0.066771, 0.11069, 0.22830, 0.54334, 1.3845, 3.6307", \
-                        "0.053078, 0.068215, 0.11115, 0.22860, 0.54332, 1.3844, 3.6310", \
-                        "0.061527, 0.074051, 0.11293, 0.22884, 0.54346, 1.3845, 3.6309", \
-                        "0.073315, 0.083758, 0.11761, 0.22918, 0.54355, 1.3848, 3.6308");
+                    values ("0.060650, 0.077960, 0.12444, 0.24918, 0.58160, 1.4695, 3.8408", \
+                        "0.060621, 0.077906, 0.12443, 0.24918, 0.58149, 1.4695, 3.8409", \
+                        "0.060511, 0.077929, 0.12439, 0.24905, 0.58160, 1.4694, 3.8407", \
+                        "0.060689, 0.077999, 0.12443, 0.24903, 0.58149, 1.4695, 3.8408", \
+                        "0.062413, 0.079071, 0.12484, 0.24905, 0.58166, 1.4696, 3.8408", \
+                        "0.068300, 0.083006, 0.12607, 0.24944, 0.58186, 1.4695, 3.8410", \
+                        "0.078358, 0.090741, 0.12938, 0.24964, 0.58220, 1.4699, 3.8410");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023882, 0.027368, 0.035347, 0.053276, 0.096804, 0.21582, 0.55023", \
-                        "0.023896, 0.027389, 0.035371, 0.053310, 0.096827, 0.21581, 0.55023", \
-                        "0.023889, 0.027400, 0.035386, 0.053319, 0.096823, 0.21582, 0.55018", \
-                        "0.023902, 0.027404, 0.035396, 0.053336, 0.096819, 0.21581, 0.55019", \
-                        "0.023900, 0.027411, 0.035397, 0.053339, 0.096831, 0.21582, 0.55020", \
-                        "0.023910, 0.027402, 0.035396, 0.053344, 0.096814, 0.21582, 0.55016", \
-                        "0.023986, 0.027486, 0.035508, 0.053422, 0.096981, 0.21610, 0.55037");
+                    values ("0.026936, 0.030610, 0.039301, 0.059822, 0.11116, 0.25207, 0.64415", \
+                        "0.026940, 0.030613, 0.039316, 0.059831, 0.11120, 0.25207, 0.64401", \
+                        "0.026943, 0.030625, 0.039331, 0.059832, 0.11121, 0.25207, 0.64384", \
+                        "0.026942, 0.030585, 0.039341, 0.059845, 0.11121, 0.25203, 0.64393", \
+                        "0.026931, 0.030622, 0.039345, 0.059810, 0.11121, 0.25207, 0.64419", \
+                        "0.026925, 0.030609, 0.039335, 0.059836, 0.11119, 0.25206, 0.64414", \
+                        "0.027035, 0.030710, 0.039461, 0.059979, 0.11140, 0.25248, 0.64439");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056490, 0.069015, 0.10180, 0.18749, 0.41349, 1.0152, 2.6208", \
-                        "0.060770, 0.073171, 0.10585, 0.19181, 0.41837, 1.0205, 2.6263", \
-                        "0.071776, 0.083987, 0.11627, 0.20190, 0.42885, 1.0315, 2.6378", \
-                        "0.095040, 0.10819, 0.14048, 0.22573, 0.45238, 1.0555, 2.6623", \
-                        "0.13469, 0.15219, 0.19205, 0.28120, 0.50772, 1.1107, 2.7181", \
-                        "0.20371, 0.22869, 0.28434, 0.39803, 0.63658, 1.2397, 2.8472", \
-                        "0.34417, 0.37723, 0.45261, 0.60946, 0.91237, 1.5396, 3.1473");
+                    values ("0.065784, 0.079068, 0.11353, 0.20335, 0.44046, 1.0717, 2.7565", \
+                        "0.069777, 0.082909, 0.11752, 0.20776, 0.44546, 1.0770, 2.7620", \
+                        "0.080554, 0.093457, 0.12765, 0.21791, 0.45605, 1.0883, 2.7735", \
+                        "0.10454, 0.11766, 0.15163, 0.24134, 0.47949, 1.1123, 2.7981", \
+                        "0.14632, 0.16370, 0.20420, 0.29655, 0.53446, 1.1674, 2.8540", \
+                        "0.21991, 0.24429, 0.29964, 0.41530, 0.66306, 1.2962, 2.9830", \
+                        "0.36693, 0.39894, 0.47342, 0.63161, 0.94206, 1.5957, 3.2828");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012315, 0.014535, 0.020139, 0.034242, 0.070794, 0.16759, 0.42554", \
-                        "0.016712, 0.019027, 0.024414, 0.038435, 0.074971, 0.17176, 0.42972", \
-                        "0.022385, 0.025809, 0.033361, 0.048425, 0.084822, 0.18155, 0.43950", \
-                        "0.026990, 0.032192, 0.043667, 0.066429, 0.10799, 0.20438, 0.46218", \
-                        "0.024976, 0.032844, 0.050332, 0.085219, 0.14841, 0.25786, 0.51481", \
-                        "0.0014787, 0.013381, 0.039988, 0.093294, 0.19016, 0.35557, 0.63787", \
-                        "-0.080938, -0.062817, -0.022213, 0.058997, 0.20695, 0.46018, 0.87975");
+                    values ("0.014951, 0.017492, 0.023885, 0.039974, 0.081712, 0.19232, 0.48694", \
+                        "0.019513, 0.021879, 0.028089, 0.044127, 0.085877, 0.19650, 0.49114", \
+                        "0.026389, 0.029891, 0.037722, 0.054070, 0.095717, 0.20629, 0.50091", \
+                        "0.033024, 0.038324, 0.050143, 0.073977, 0.11881, 0.22910, 0.52358", \
+                        "0.034266, 0.042167, 0.060122, 0.096471, 0.16320, 0.28225, 0.57601", \
+                        "0.015762, 0.027571, 0.054639, 0.10992, 0.21193, 0.38767, 0.69816", \
+                        "-0.059278, -0.041306, -0.00049082, 0.083166, 0.23829, 0.50688, 0.95474");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049126, 0.065728, 0.11003, 0.22811, 0.54319, 1.3845, 3.6309", \
-                        "0.049129, 0.065748, 0.11007, 0.22830, 0.54317, 1.3844, 3.6309", \
-                        "0.049302, 0.065790, 0.11008, 0.22811, 0.54323, 1.3844, 3.6310", \
-                        "0.055450, 0.070150, 0.11149, 0.22832, 0.54317, 1.3846, 3.6309", \
-                        "0.076257, 0.090822, 0.12822, 0.23430, 0.54340, 1.3845, 3.6309", \
-                        "0.11614, 0.13338, 0.17560, 0.27671, 0.55673, 1.3846, 3.6308", \
-                        "0.17922, 0.20147, 0.25635, 0.37894, 0.65162, 1.4085, 3.6310");
+                    values ("0.059680, 0.077345, 0.12416, 0.24886, 0.58157, 1.4696, 3.8409", \
+                        "0.059724, 0.077254, 0.12426, 0.24888, 0.58158, 1.4694, 3.8409", \
+                        "0.059740, 0.077321, 0.12422, 0.24906, 0.58148, 1.4695, 3.8407", \
+                        "0.064899, 0.080836, 0.12498, 0.24889, 0.58150, 1.4694, 3.8408", \
+                        "0.086385, 0.10172, 0.14038, 0.25401, 0.58140, 1.4696, 3.8410", \
+                        "0.12799, 0.14574, 0.18871, 0.29420, 0.59331, 1.4696, 3.8409", \
+                        "0.19518, 0.21734, 0.27290, 0.39904, 0.68456, 1.4904, 3.8408");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091309, 0.011743, 0.018546, 0.036266, 0.083603, 0.21033, 0.54903", \
-                        "0.011083, 0.013084, 0.018976, 0.036200, 0.083605, 0.21034, 0.54896", \
-                        "0.017194, 0.019603, 0.025012, 0.038993, 0.083601, 0.21034, 0.54900", \
-                        "0.027558, 0.031205, 0.039216, 0.055060, 0.091256, 0.21038, 0.54903", \
-                        "0.045430, 0.051083, 0.063293, 0.087147, 0.13017, 0.22673, 0.54906", \
-                        "0.077619, 0.086323, 0.10504, 0.14106, 0.20563, 0.31562, 0.57933", \
-                        "0.13812, 0.15222, 0.18128, 0.23583, 0.33213, 0.49792, 0.77570");
+                    values ("0.012207, 0.015271, 0.023203, 0.044124, 0.10008, 0.24948, 0.64800", \
+                        "0.013576, 0.016118, 0.023311, 0.044082, 0.10009, 0.24957, 0.64801", \
+                        "0.020202, 0.022728, 0.028552, 0.046022, 0.10013, 0.24958, 0.64804", \
+                        "0.031961, 0.035569, 0.043887, 0.061307, 0.10597, 0.24951, 0.64804", \
+                        "0.052190, 0.057792, 0.070106, 0.095103, 0.14242, 0.26181, 0.64802", \
+                        "0.087970, 0.096587, 0.11521, 0.15274, 0.22104, 0.34442, 0.66891", \
+                        "0.15440, 0.16784, 0.19613, 0.25230, 0.35446, 0.53228, 0.84764");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011774, 0.013452, 0.017853, 0.029347, 0.059715, 0.14049, 0.35569", \
-                        "0.011582, 0.013236, 0.017620, 0.029155, 0.059604, 0.14045, 0.35568", \
-                        "0.011459, 0.013079, 0.017424, 0.028938, 0.059415, 0.14035, 0.35564", \
-                        "0.011373, 0.012993, 0.017301, 0.028733, 0.059185, 0.14017, 0.35556", \
-                        "0.011341, 0.012947, 0.017224, 0.028612, 0.058983, 0.13994, 0.35542", \
-                        "0.011888, 0.013402, 0.017547, 0.028782, 0.058990, 0.13980, 0.35526", \
-                        "0.014546, 0.015839, 0.019599, 0.030322, 0.059941, 0.14024, 0.35538");
+                    values ("0.013315, 0.014997, 0.019385, 0.030844, 0.061173, 0.14193, 0.35673", \
+                        "0.013095, 0.014760, 0.019156, 0.030678, 0.061087, 0.14189, 0.35672", \
+                        "0.012945, 0.014581, 0.018928, 0.030445, 0.060928, 0.14181, 0.35669", \
+                        "0.012845, 0.014465, 0.018774, 0.030223, 0.060700, 0.14167, 0.35664", \
+                        "0.012795, 0.014400, 0.018681, 0.030073, 0.060477, 0.14145, 0.35654", \
+                        "0.013305, 0.014824, 0.018972, 0.030217, 0.060446, 0.14128, 0.35643", \
+                        "0.015886, 0.017187, 0.020948, 0.031673, 0.061321, 0.14167, 0.35659");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00034966, -0.0012240, -0.0054549, -0.016772, -0.046997, -0.12771, -0.34331", \
-                        "0.00020429, -0.0013606, -0.0055718, -0.016866, -0.047078, -0.12779, -0.34336", \
-                        "0.000031586, -0.0015222, -0.0057030, -0.016959, -0.047141, -0.12782, -0.34337", \
-                        "-0.00011665, -0.0016611, -0.0058315, -0.017058, -0.047203, -0.12788, -0.34348", \
-                        "0.000025542, -0.0015745, -0.0058126, -0.017087, -0.047234, -0.12790, -0.34344", \
-                        "0.0010390, -0.00065028, -0.0050836, -0.016639, -0.047017, -0.12779, -0.34339", \
-                        "0.0042624, 0.0024377, -0.0022995, -0.014449, -0.045638, -0.12706, -0.34302");
+                    values ("0.00032711, -0.0012532, -0.0054831, -0.016794, -0.047017, -0.12773, -0.34330", \
+                        "0.00018948, -0.0013796, -0.0055917, -0.016886, -0.047097, -0.12781, -0.34338", \
+                        "0.000018072, -0.0015375, -0.0057210, -0.016979, -0.047164, -0.12786, -0.34343", \
+                        "-0.00013093, -0.0016861, -0.0058574, -0.017081, -0.047227, -0.12790, -0.34345", \
+                        "-0.000032626, -0.0016282, -0.0058599, -0.017122, -0.047264, -0.12792, -0.34347", \
+                        "0.00087775, -0.00080139, -0.0052090, -0.016729, -0.047077, -0.12783, -0.34342", \
+                        "0.0038957, 0.0020893, -0.0026087, -0.014705, -0.045816, -0.12717, -0.34308");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056490, 0.069015, 0.10180, 0.18749, 0.41349, 1.0152, 2.6208", \
-                        "0.060770, 0.073171, 0.10585, 0.19181, 0.41837, 1.0205, 2.6263", \
-                        "0.071776, 0.083987, 0.11627, 0.20190, 0.42885, 1.0315, 2.6378", \
-                        "0.095040, 0.10819, 0.14048, 0.22573, 0.45238, 1.0555, 2.6623", \
-                        "0.13469, 0.15219, 0.19205, 0.28120, 0.50772, 1.1107, 2.7181", \
-                        "0.20371, 0.22869, 0.28434, 0.39803, 0.63658, 1.2397, 2.8472", \
-                        "0.34417, 0.37723, 0.45261, 0.60946, 0.91237, 1.5396, 3.1473");
+                    values ("0.065784, 0.079068, 0.11353, 0.20335, 0.44046, 1.0717, 2.7565", \
+                        "0.069777, 0.082909, 0.11752, 0.20776, 0.44546, 1.0770, 2.7620", \
+                        "0.080554, 0.093457, 0.12765, 0.21791, 0.45605, 1.0883, 2.7735", \
+                        "0.10454, 0.11766, 0.15163, 0.24134, 0.47949, 1.1123, 2.7981", \
+                        "0.14632, 0.16370, 0.20420, 0.29655, 0.53446, 1.1674, 2.8540", \
+                        "0.21991, 0.24429, 0.29964, 0.41530, 0.66306, 1.2962, 2.9830", \
+                        "0.36693, 0.39894, 0.47342, 0.63161, 0.94206, 1.5957, 3.2828");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012315, 0.014535, 0.020139, 0.034242, 0.070794, 0.16759, 0.42554", \
-                        "0.016712, 0.019027, 0.024414, 0.038435, 0.074971, 0.17176, 0.42972", \
-                        "0.022385, 0.025809, 0.033361, 0.048425, 0.084822, 0.18155, 0.43950", \
-                        "0.026990, 0.032192, 0.043667, 0.066429, 0.10799, 0.20438, 0.46218", \
-                        "0.024976, 0.032844, 0.050332, 0.085219, 0.14841, 0.25786, 0.51481", \
-                        "0.0014787, 0.013381, 0.039988, 0.093294, 0.19016, 0.35557, 0.63787", \
-                        "-0.080938, -0.062817, -0.022213, 0.058997, 0.20695, 0.46018, 0.87975");
+                    values ("0.014951, 0.017492, 0.023885, 0.039974, 0.081712, 0.19232, 0.48694", \
+                        "0.019513, 0.021879, 0.028089, 0.044127, 0.085877, 0.19650, 0.49114", \
+                        "0.026389, 0.029891, 0.037722, 0.054070, 0.095717, 0.20629, 0.50091", \
+                        "0.033024, 0.038324, 0.050143, 0.073977, 0.11881, 0.22910, 0.52358", \
+                        "0.034266, 0.042167, 0.060122, 0.096471, 0.16320, 0.28225, 0.57601", \
+                        "0.015762, 0.027571, 0.054639, 0.10992, 0.21193, 0.38767, 0.69816", \
+                        "-0.059278, -0.041306, -0.00049082, 0.083166, 0.23829, 0.50688, 0.95474");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049126, 0.065728, 0.11003, 0.22811, 0.54319, 1.3845, 3.6309", \
-                        "0.049129, 0.065748, 0.11007, 0.22830, 0.54317, 1.3844, 3.6309", \
-                        "0.049302, 0.065790, 0.11008, 0.22811, 0.54323, 1.3844, 3.6310", \
-                        "0.055450, 0.070150, 0.11149, 0.22832, 0.54317, 1.3846, 3.6309", \
-                        "0.076257, 0.090822, 0.12822, 0.23430, 0.54340, 1.3845, 3.6309", \
-                        "0.11614, 0.13338, 0.17560, 0.27671, 0.55673, 1.3846, 3.6308", \
-                        "0.17922, 0.20147, 0.25635, 0.37894, 0.65162, 1.4085, 3.6310");
+                    values ("0.059680, 0.077345, 0.12416, 0.24886, 0.58157, 1.4696, 3.8409", \
+                        "0.059724, 0.077254, 0.12426, 0.24888, 0.58158, 1.4694, 3.8409", \
+                        "0.059740, 0.077321, 0.12422, 0.24906, 0.58148, 1.4695, 3.8407", \
+                        "0.064899, 0.080836, 0.12498, 0.24889, 0.58150, 1.4694, 3.8408", \
+                        "0.086385, 0.10172, 0.14038, 0.25401, 0.58140, 1.4696, 3.8410", \
+                        "0.12799, 0.14574, 0.18871, 0.29420, 0.59331, 1.4696, 3.8409", \
+                        "0.19518, 0.21734, 0.27290, 0.39904, 0.68456, 1.4904, 3.8408");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091309, 0.011743, 0.018546, 0.036266, 0.083603, 0.21033, 0.54903", \
-                        "0.011083, 0.013084, 0.018976, 0.036200, 0.083605, 0.21034, 0.54896", \
-                        "0.017194, 0.019603, 0.025012, 0.038993, 0.083601, 0.21034, 0.54900", \
-                        "0.027558, 0.031205, 0.039216, 0.055060, 0.091256, 0.21038, 0.54903", \
-                        "0.045430, 0.051083, 0.063293, 0.087147, 0.13017, 0.22673, 0.54906", \
-                        "0.077619, 0.086323, 0.10504, 0.14106, 0.20563, 0.31562, 0.57933", \
-                        "0.13812, 0.15222, 0.18128, 0.23583, 0.33213, 0.49792, 0.77570");
+                    values ("0.012207, 0.015271, 0.023203, 0.044124, 0.10008, 0.24948, 0.64800", \
+                        "0.013576, 0.016118, 0.023311, 0.044082, 0.10009, 0.24957, 0.64801", \
+                        "0.020202, 0.022728, 0.028552, 0.046022, 0.10013, 0.24958, 0.64804", \
+                        "0.031961, 0.035569, 0.043887, 0.061307, 0.10597, 0.24951, 0.64804", \
+                        "0.052190, 0.057792, 0.070106, 0.095103, 0.14242, 0.26181, 0.64802", \
+                        "0.087970, 0.096587, 0.11521, 0.15274, 0.22104, 0.34442, 0.66891", \
+                        "0.15440, 0.16784, 0.19613, 0.25230, 0.35446, 0.53228, 0.84764");
                 }
             }
         }

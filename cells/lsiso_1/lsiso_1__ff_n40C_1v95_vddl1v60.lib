@@ -58,7 +58,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.035825;
+            value : 0.035824;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -66,7 +66,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.033334;
+            value : 0.033333;
             when : "A&SLEEP";
         }
         is_level_shifter : true;
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0047136;
-            rise_capacitance : 0.0047114;
-            fall_capacitance : 0.0047158;
+            capacitance : 0.0047589;
+            rise_capacitance : 0.0047592;
+            fall_capacitance : 0.0047586;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022085;
-            rise_capacitance : 0.0022062;
-            fall_capacitance : 0.0022107;
+            capacitance : 0.0023194;
+            rise_capacitance : 0.0023156;
+            fall_capacitance : 0.0023232;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.072556;
+            max_capacitance : 0.066818;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063273, 0.076425, 0.11001, 0.19657, 0.42314, 1.0250, 2.6308", \
-                        "0.068563, 0.081517, 0.11490, 0.20152, 0.42835, 1.0304, 2.6363", \
-                        "0.080125, 0.092913, 0.12606, 0.21269, 0.43998, 1.0425, 2.6486", \
-                        "0.10221, 0.11485, 0.14765, 0.23397, 0.46146, 1.0645, 2.6710", \
-                        "0.14282, 0.15527, 0.18767, 0.27345, 0.50067, 1.1041, 2.7112", \
-                        "0.22170, 0.23424, 0.26594, 0.35068, 0.57711, 1.1804, 2.7880", \
-                        "0.38111, 0.39529, 0.42680, 0.50999, 0.73469, 1.3369, 2.9442");
+                    values ("0.073004, 0.086495, 0.12135, 0.21172, 0.44904, 1.0804, 2.7652", \
+                        "0.078237, 0.091654, 0.12647, 0.21693, 0.45441, 1.0859, 2.7707", \
+                        "0.089941, 0.10326, 0.13794, 0.22861, 0.46660, 1.0984, 2.7833", \
+                        "0.11283, 0.12596, 0.16033, 0.25087, 0.48929, 1.1215, 2.8068", \
+                        "0.15477, 0.16775, 0.20176, 0.29192, 0.53025, 1.1630, 2.8488", \
+                        "0.23546, 0.24831, 0.28164, 0.37090, 0.60874, 1.2416, 2.9278", \
+                        "0.39297, 0.40638, 0.43922, 0.52720, 0.76355, 1.3957, 3.0820");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19501, 0.20051, 0.21221, 0.23491, 0.27979, 0.38042, 0.63866", \
-                        "0.19827, 0.20377, 0.21544, 0.23814, 0.28303, 0.38367, 0.64189", \
-                        "0.21116, 0.21667, 0.22831, 0.25098, 0.29587, 0.39651, 0.65480", \
-                        "0.24540, 0.25088, 0.26251, 0.28520, 0.33009, 0.43073, 0.68897", \
-                        "0.32239, 0.32787, 0.33951, 0.36216, 0.40705, 0.50771, 0.76584", \
-                        "0.46165, 0.46717, 0.47884, 0.50156, 0.54663, 0.64738, 0.90574", \
-                        "0.70923, 0.71473, 0.72637, 0.74909, 0.79406, 0.89480, 1.1534");
+                    values ("0.20346, 0.20901, 0.22108, 0.24530, 0.29474, 0.40813, 0.70127", \
+                        "0.20647, 0.21201, 0.22407, 0.24829, 0.29775, 0.41113, 0.70414", \
+                        "0.21881, 0.22433, 0.23637, 0.26057, 0.31002, 0.42341, 0.71663", \
+                        "0.25261, 0.25815, 0.27014, 0.29433, 0.34378, 0.45720, 0.75040", \
+                        "0.32806, 0.33355, 0.34555, 0.36971, 0.41915, 0.53260, 0.82568", \
+                        "0.46313, 0.46867, 0.48073, 0.50503, 0.55468, 0.66818, 0.96145", \
+                        "0.70258, 0.70811, 0.72015, 0.74440, 0.79396, 0.90757, 1.2015");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049960, 0.066362, 0.11045, 0.22817, 0.54330, 1.3845, 3.6307", \
-                        "0.049972, 0.066470, 0.11045, 0.22834, 0.54328, 1.3844, 3.6309", \
-                        "0.049958, 0.066486, 0.11049, 0.22841, 0.54331, 1.3844, 3.6307", \
-                        "0.050332, 0.066705, 0.11059, 0.22844, 0.54320, 1.3844, 3.6309", \
-                        "0.052332, 0.067843, 0.11105, 0.22859, 0.54334, 1.3844, 3.6308", \
-                        "0.059824, 0.072806, 0.11249, 0.22889, 0.54341, 1.3844, 3.6309", \
-                        "0.071382, 0.082006, 0.11686, 0.22898, 0.54396, 1.3849, 3.6308");
+                    values ("0.060289, 0.077672, 0.12429, 0.24910, 0.58151, 1.4695, 3.8409", \
+                        "0.060302, 0.077642, 0.12432, 0.24904, 0.58140, 1.4695, 3.8408", \
+                        "0.060266, 0.077641, 0.12431, 0.24897, 0.58151, 1.4695, 3.8409", \
+                        "0.060613, 0.077920, 0.12434, 0.24899, 0.58142, 1.4695, 3.8409", \
+                        "0.061997, 0.078717, 0.12498, 0.24918, 0.58149, 1.4696, 3.8409", \
+                        "0.067147, 0.081995, 0.12571, 0.24957, 0.58192, 1.4696, 3.8409", \
+                        "0.076409, 0.089256, 0.12863, 0.24977, 0.58226, 1.4700, 3.8409");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023853, 0.027352, 0.035335, 0.053302, 0.096806, 0.21582, 0.55018", \
-                        "0.023864, 0.027376, 0.035357, 0.053308, 0.096839, 0.21582, 0.55017", \
-                        "0.023860, 0.027398, 0.035363, 0.053303, 0.096824, 0.21581, 0.55022", \
-                        "0.023883, 0.027379, 0.035367, 0.053312, 0.096840, 0.21582, 0.55018", \
-                        "0.023872, 0.027391, 0.035384, 0.053306, 0.096833, 0.21582, 0.55020", \
-                        "0.024007, 0.027533, 0.035569, 0.053588, 0.097120, 0.21592, 0.55022", \
-                        "0.023959, 0.027505, 0.035486, 0.053430, 0.096956, 0.21617, 0.55088");
+                    values ("0.026919, 0.030577, 0.039304, 0.059794, 0.11120, 0.25200, 0.64395", \
+                        "0.026929, 0.030616, 0.039313, 0.059803, 0.11122, 0.25202, 0.64418", \
+                        "0.026932, 0.030595, 0.039326, 0.059849, 0.11122, 0.25209, 0.64419", \
+                        "0.026916, 0.030622, 0.039335, 0.059851, 0.11120, 0.25208, 0.64400", \
+                        "0.026907, 0.030600, 0.039324, 0.059820, 0.11120, 0.25207, 0.64414", \
+                        "0.027092, 0.030774, 0.039559, 0.060122, 0.11154, 0.25212, 0.64418", \
+                        "0.027045, 0.030723, 0.039480, 0.060015, 0.11145, 0.25259, 0.64493");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030155, 0.031909, 0.036403, 0.048008, 0.078437, 0.15927, 0.37448", \
-                        "0.030238, 0.031965, 0.036434, 0.048042, 0.078520, 0.15937, 0.37460", \
-                        "0.030676, 0.032374, 0.036819, 0.048422, 0.078965, 0.15989, 0.37513", \
-                        "0.032428, 0.034085, 0.038478, 0.050052, 0.080615, 0.16162, 0.37695", \
-                        "0.036898, 0.038512, 0.042821, 0.054320, 0.084856, 0.16591, 0.38133", \
-                        "0.047225, 0.048764, 0.052968, 0.064326, 0.094754, 0.17579, 0.39136", \
-                        "0.069991, 0.071484, 0.075576, 0.086751, 0.11694, 0.19784, 0.41350");
+                    values ("0.027516, 0.029221, 0.033658, 0.045169, 0.075527, 0.15629, 0.37110", \
+                        "0.027566, 0.029260, 0.033691, 0.045217, 0.075603, 0.15638, 0.37119", \
+                        "0.028035, 0.029709, 0.034120, 0.045678, 0.076129, 0.15695, 0.37178", \
+                        "0.029723, 0.031371, 0.035745, 0.047286, 0.077795, 0.15869, 0.37358", \
+                        "0.033909, 0.035526, 0.039834, 0.051307, 0.081820, 0.16279, 0.37778", \
+                        "0.043431, 0.045003, 0.049215, 0.060594, 0.091015, 0.17201, 0.38717", \
+                        "0.063485, 0.065015, 0.069149, 0.080378, 0.11061, 0.19151, 0.40689");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047389, 0.045942, 0.042012, 0.031064, 0.0010406, -0.079631, -0.29524", \
-                        "0.046365, 0.044916, 0.040971, 0.030003, -0.000012535, -0.080672, -0.29633", \
-                        "0.045600, 0.044144, 0.040185, 0.029208, -0.00080675, -0.081448, -0.29704", \
-                        "0.045062, 0.043601, 0.039631, 0.028647, -0.0013732, -0.082020, -0.29759", \
-                        "0.045802, 0.044346, 0.040373, 0.029379, -0.00063774, -0.081276, -0.29685", \
-                        "0.047950, 0.046497, 0.042517, 0.031513, 0.0015061, -0.079129, -0.29468", \
-                        "0.052435, 0.050967, 0.046985, 0.035991, 0.0060004, -0.074633, -0.29020");
+                    values ("0.043506, 0.042042, 0.038049, 0.027017, -0.0030416, -0.083717, -0.29929", \
+                        "0.042559, 0.041080, 0.037078, 0.026045, -0.0040093, -0.084678, -0.30025", \
+                        "0.041740, 0.040267, 0.036254, 0.025210, -0.0048457, -0.085508, -0.30107", \
+                        "0.041185, 0.039706, 0.035689, 0.024636, -0.0054183, -0.086080, -0.30164", \
+                        "0.041840, 0.040365, 0.036337, 0.025279, -0.0047777, -0.085426, -0.30099", \
+                        "0.043612, 0.042124, 0.038097, 0.027048, -0.0030032, -0.083668, -0.29921", \
+                        "0.047392, 0.045902, 0.041866, 0.030816, 0.00077427, -0.079873, -0.29544");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063273, 0.076425, 0.11001, 0.19657, 0.42314, 1.0250, 2.6308", \
-                        "0.068563, 0.081517, 0.11490, 0.20152, 0.42835, 1.0304, 2.6363", \
-                        "0.080125, 0.092913, 0.12606, 0.21269, 0.43998, 1.0425, 2.6486", \
-                        "0.10221, 0.11485, 0.14765, 0.23397, 0.46146, 1.0645, 2.6710", \
-                        "0.14282, 0.15527, 0.18767, 0.27345, 0.50067, 1.1041, 2.7112", \
-                        "0.22170, 0.23424, 0.26594, 0.35068, 0.57711, 1.1804, 2.7880", \
-                        "0.38111, 0.39529, 0.42680, 0.50999, 0.73469, 1.3369, 2.9442");
+                    values ("0.073004, 0.086495, 0.12135, 0.21172, 0.44904, 1.0804, 2.7652", \
+                        "0.078237, 0.091654, 0.12647, 0.21693, 0.45441, 1.0859, 2.7707", \
+                        "0.089941, 0.10326, 0.13794, 0.22861, 0.46660, 1.0984, 2.7833", \
+                        "0.11283, 0.12596, 0.16033, 0.25087, 0.48929, 1.1215, 2.8068", \
+                        "0.15477, 0.16775, 0.20176, 0.29192, 0.53025, 1.1630, 2.8488", \
+                        "0.23546, 0.24831, 0.28164, 0.37090, 0.60874, 1.2416, 2.9278", \
+                        "0.39297, 0.40638, 0.43922, 0.52720, 0.76355, 1.3957, 3.0820");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19501, 0.20051, 0.21221, 0.23491, 0.27979, 0.38042, 0.63866", \
-                        "0.19827, 0.20377, 0.21544, 0.23814, 0.28303, 0.38367, 0.64189", \
-                        "0.21116, 0.21667, 0.22831, 0.25098, 0.29587, 0.39651, 0.65480", \
-                        "0.24540, 0.25088, 0.26251, 0.28520, 0.33009, 0.43073, 0.68897", \
-                        "0.32239, 0.32787, 0.33951, 0.36216, 0.40705, 0.50771, 0.76584", \
-                        "0.46165, 0.46717, 0.47884, 0.50156, 0.54663, 0.64738, 0.90574", \
-                        "0.70923, 0.71473, 0.72637, 0.74909, 0.79406, 0.89480, 1.1534");
+                    values ("0.20346, 0.20901, 0.22108, 0.24530, 0.29474, 0.40813, 0.70127", \
+                        "0.20647, 0.21201, 0.22407, 0.24829, 0.29775, 0.41113, 0.70414", \
+                        "0.21881, 0.22433, 0.23637, 0.26057, 0.31002, 0.42341, 0.71663", \
+                        "0.25261, 0.25815, 0.27014, 0.29433, 0.34378, 0.45720, 0.75040", \
+                        "0.32806, 0.33355, 0.34555, 0.36971, 0.41915, 0.53260, 0.82568", \
+                        "0.46313, 0.46867, 0.48073, 0.50503, 0.55468, 0.66818, 0.96145", \
+                        "0.70258, 0.70811, 0.72015, 0.74440, 0.79396, 0.90757, 1.2015");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049960, 0.066362, 0.11045, 0.22817, 0.54330, 1.3845, 3.6307", \
-                        "0.049972, 0.066470, 0.11045, 0.22834, 0.54328, 1.3844, 3.6309", \
-                        "0.049958, 0.066486, 0.11049, 0.22841, 0.54331, 1.3844, 3.6307", \
-                        "0.050332, 0.066705, 0.11059, 0.22844, 0.54320, 1.3844, 3.6309", \
-                        "0.052332, 0.067843, 0.11105, 0.22859, 0.54334, 1.3844, 3.6308", \
-                        "0.059824, 0.072806, 0.11249, 0.22889, 0.54341, 1.3844, 3.6309", \
-                        "0.071382, 0.082006, 0.11686, 0.22898, 0.54396, 1.3849, 3.6308");
+                    values ("0.060289, 0.077672, 0.12429, 0.24910, 0.58151, 1.4695, 3.8409", \
+                        "0.060302, 0.077642, 0.12432, 0.24904, 0.58140, 1.4695, 3.8408", \
+                        "0.060266, 0.077641, 0.12431, 0.24897, 0.58151, 1.4695, 3.8409", \
+                        "0.060613, 0.077920, 0.12434, 0.24899, 0.58142, 1.4695, 3.8409", \
+                        "0.061997, 0.078717, 0.12498, 0.24918, 0.58149, 1.4696, 3.8409", \
+                        "0.067147, 0.081995, 0.12571, 0.24957, 0.58192, 1.4696, 3.8409", \
+                        "0.076409, 0.089256, 0.12863, 0.24977, 0.58226, 1.4700, 3.8409");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023853, 0.027352, 0.035335, 0.053302, 0.096806, 0.21582, 0.55018", \
-                        "0.023864, 0.027376, 0.035357, 0.053308, 0.096839, 0.21582, 0.55017", \
-                        "0.023860, 0.027398, 0.035363, 0.053303, 0.096824, 0.21581, 0.55022", \
-                        "0.023883, 0.027379, 0.035367, 0.053312, 0.096840, 0.21582, 0.55018", \
-                        "0.023872, 0.027391, 0.035384, 0.053306, 0.096833, 0.21582, 0.55020", \
-                        "0.024007, 0.027533, 0.035569, 0.053588, 0.097120, 0.21592, 0.55022", \
-                        "0.023959, 0.027505, 0.035486, 0.053430, 0.096956, 0.21617, 0.55088");
+                    values ("0.026919, 0.030577, 0.039304, 0.059794, 0.11120, 0.25200, 0.64395", \
+                        "0.026929, 0.030616, 0.039313, 0.059803, 0.11122, 0.25202, 0.64418", \
+                        "0.026932, 0.030595, 0.039326, 0.059849, 0.11122, 0.25209, 0.64419", \
+                        "0.026916, 0.030622, 0.039335, 0.059851, 0.11120, 0.25208, 0.64400", \
+                        "0.026907, 0.030600, 0.039324, 0.059820, 0.11120, 0.25207, 0.64414", \
+                        "0.027092, 0.030774, 0.039559, 0.060122, 0.11154, 0.25212, 0.64418", \
+                        "0.027045, 0.030723, 0.039480, 0.060015, 0.11145, 0.25259, 0.64493");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056420, 0.068947, 0.10173, 0.18742, 0.41342, 1.0151, 2.6208", \
-                        "0.060754, 0.073115, 0.10577, 0.19174, 0.41830, 1.0204, 2.6263", \
-                        "0.071730, 0.083942, 0.11623, 0.20184, 0.42878, 1.0315, 2.6378", \
-                        "0.095009, 0.10816, 0.14044, 0.22570, 0.45233, 1.0554, 2.6623", \
-                        "0.13468, 0.15216, 0.19202, 0.28117, 0.50768, 1.1106, 2.7181", \
-                        "0.20370, 0.22867, 0.28432, 0.39801, 0.63656, 1.2397, 2.8472", \
-                        "0.34416, 0.37722, 0.45260, 0.60944, 0.91235, 1.5396, 3.1473");
+                    values ("0.065715, 0.079003, 0.11347, 0.20327, 0.44039, 1.0717, 2.7565", \
+                        "0.069700, 0.082850, 0.11745, 0.20772, 0.44538, 1.0770, 2.7619", \
+                        "0.080506, 0.093427, 0.12759, 0.21784, 0.45600, 1.0882, 2.7735", \
+                        "0.10451, 0.11763, 0.15159, 0.24133, 0.47945, 1.1122, 2.7981", \
+                        "0.14630, 0.16368, 0.20418, 0.29652, 0.53442, 1.1674, 2.8540", \
+                        "0.21989, 0.24428, 0.29962, 0.41528, 0.66303, 1.2961, 2.9830", \
+                        "0.36692, 0.39892, 0.47341, 0.63160, 0.94204, 1.5957, 3.2827");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012324, 0.014544, 0.020146, 0.034246, 0.070795, 0.16759, 0.42554", \
-                        "0.016720, 0.019034, 0.024420, 0.038439, 0.074973, 0.17176, 0.42973", \
-                        "0.022390, 0.025816, 0.033363, 0.048428, 0.084825, 0.18155, 0.43947", \
-                        "0.027000, 0.032197, 0.043672, 0.066431, 0.10799, 0.20438, 0.46218", \
-                        "0.024980, 0.032842, 0.050335, 0.085217, 0.14841, 0.25786, 0.51481", \
-                        "0.0014748, 0.013379, 0.039987, 0.093294, 0.19016, 0.35557, 0.63787", \
-                        "-0.080949, -0.062825, -0.022219, 0.058996, 0.20694, 0.46018, 0.87975");
+                    values ("0.014958, 0.017498, 0.023891, 0.039976, 0.081713, 0.19232, 0.48694", \
+                        "0.019519, 0.021884, 0.028094, 0.044129, 0.085877, 0.19649, 0.49114", \
+                        "0.026396, 0.029895, 0.037725, 0.054071, 0.095715, 0.20629, 0.50092", \
+                        "0.033030, 0.038325, 0.050144, 0.073978, 0.11881, 0.22910, 0.52357", \
+                        "0.034266, 0.042165, 0.060121, 0.096471, 0.16320, 0.28225, 0.57601", \
+                        "0.015755, 0.027565, 0.054635, 0.10992, 0.21193, 0.38767, 0.69816", \
+                        "-0.059290, -0.041358, -0.00049774, 0.083163, 0.23829, 0.50688, 0.95474");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049092, 0.065699, 0.10996, 0.22805, 0.54310, 1.3845, 3.6309", \
-                        "0.049095, 0.065737, 0.10995, 0.22827, 0.54326, 1.3844, 3.6309", \
-                        "0.049270, 0.065768, 0.11005, 0.22814, 0.54322, 1.3845, 3.6307", \
-                        "0.055407, 0.070139, 0.11145, 0.22832, 0.54316, 1.3845, 3.6309", \
-                        "0.076435, 0.090782, 0.12814, 0.23427, 0.54335, 1.3845, 3.6309", \
-                        "0.11616, 0.13339, 0.17558, 0.27669, 0.55664, 1.3845, 3.6307", \
-                        "0.17923, 0.20148, 0.25635, 0.37892, 0.65158, 1.4085, 3.6309");
+                    values ("0.059645, 0.077307, 0.12411, 0.24878, 0.58152, 1.4695, 3.8409", \
+                        "0.059691, 0.077224, 0.12423, 0.24883, 0.58152, 1.4694, 3.8409", \
+                        "0.059733, 0.077299, 0.12418, 0.24899, 0.58145, 1.4694, 3.8407", \
+                        "0.064859, 0.080837, 0.12492, 0.24901, 0.58144, 1.4694, 3.8408", \
+                        "0.086357, 0.10170, 0.14024, 0.25398, 0.58139, 1.4696, 3.8409", \
+                        "0.12799, 0.14575, 0.18870, 0.29419, 0.59328, 1.4696, 3.8409", \
+                        "0.19520, 0.21735, 0.27290, 0.39903, 0.68456, 1.4903, 3.8408");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091300, 0.011741, 0.018536, 0.036257, 0.083597, 0.21033, 0.54901", \
-                        "0.011073, 0.013072, 0.018966, 0.036192, 0.083599, 0.21034, 0.54894", \
-                        "0.017168, 0.019585, 0.024998, 0.038983, 0.083595, 0.21034, 0.54900", \
-                        "0.027510, 0.031179, 0.039205, 0.055054, 0.091241, 0.21039, 0.54902", \
-                        "0.045393, 0.051049, 0.063271, 0.087122, 0.13016, 0.22673, 0.54904", \
-                        "0.077580, 0.086291, 0.10502, 0.14104, 0.20562, 0.31562, 0.57933", \
-                        "0.13808, 0.15218, 0.18126, 0.23582, 0.33212, 0.49791, 0.77570");
+                    values ("0.012206, 0.015272, 0.023196, 0.044115, 0.10007, 0.24947, 0.64800", \
+                        "0.013567, 0.016110, 0.023301, 0.044073, 0.10009, 0.24952, 0.64801", \
+                        "0.020185, 0.022713, 0.028536, 0.046023, 0.10010, 0.24959, 0.64805", \
+                        "0.031911, 0.035547, 0.043870, 0.061298, 0.10585, 0.24955, 0.64803", \
+                        "0.052158, 0.057767, 0.070088, 0.095125, 0.14241, 0.26181, 0.64802", \
+                        "0.087940, 0.096561, 0.11519, 0.15273, 0.22104, 0.34441, 0.66890", \
+                        "0.15437, 0.16782, 0.19611, 0.25229, 0.35445, 0.53228, 0.84764");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011746, 0.013424, 0.017824, 0.029320, 0.059685, 0.14046, 0.35567", \
-                        "0.011553, 0.013208, 0.017593, 0.029127, 0.059553, 0.14042, 0.35565", \
-                        "0.011430, 0.013051, 0.017396, 0.028910, 0.059388, 0.14032, 0.35561", \
-                        "0.011345, 0.012964, 0.017268, 0.028701, 0.059158, 0.14014, 0.35550", \
-                        "0.011313, 0.012918, 0.017193, 0.028585, 0.058954, 0.13991, 0.35539", \
-                        "0.011859, 0.013372, 0.017519, 0.028752, 0.058962, 0.13977, 0.35522", \
-                        "0.014517, 0.015810, 0.019571, 0.030293, 0.059912, 0.14022, 0.35535");
+                    values ("0.013287, 0.014969, 0.019357, 0.030816, 0.061145, 0.14190, 0.35670", \
+                        "0.013067, 0.014732, 0.019128, 0.030649, 0.061059, 0.14186, 0.35669", \
+                        "0.012918, 0.014554, 0.018901, 0.030417, 0.060901, 0.14179, 0.35666", \
+                        "0.012817, 0.014438, 0.018746, 0.030196, 0.060672, 0.14164, 0.35661", \
+                        "0.012767, 0.014372, 0.018653, 0.030046, 0.060449, 0.14142, 0.35651", \
+                        "0.013277, 0.014796, 0.018945, 0.030189, 0.060419, 0.14125, 0.35640", \
+                        "0.015858, 0.017159, 0.020920, 0.031646, 0.061295, 0.14164, 0.35656");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00037890, -0.0011948, -0.0054258, -0.016748, -0.046968, -0.12768, -0.34328", \
-                        "0.00023368, -0.0013314, -0.0055427, -0.016837, -0.047049, -0.12776, -0.34333", \
-                        "0.000060634, -0.0014932, -0.0056742, -0.016930, -0.047113, -0.12779, -0.34335", \
-                        "-0.000088302, -0.0016325, -0.0058034, -0.017029, -0.047174, -0.12785, -0.34341", \
-                        "0.000053491, -0.0015464, -0.0057843, -0.017060, -0.047206, -0.12787, -0.34342", \
-                        "0.0010668, -0.00062255, -0.0050560, -0.016611, -0.046989, -0.12776, -0.34336", \
-                        "0.0042898, 0.0024655, -0.0022719, -0.014421, -0.045609, -0.12704, -0.34299");
+                    values ("0.00035510, -0.0012252, -0.0054552, -0.016766, -0.046989, -0.12771, -0.34328", \
+                        "0.00021763, -0.0013515, -0.0055637, -0.016858, -0.047070, -0.12778, -0.34335", \
+                        "0.000046033, -0.0015095, -0.0056932, -0.016952, -0.047137, -0.12784, -0.34340", \
+                        "-0.00010331, -0.0016585, -0.0058297, -0.017053, -0.047199, -0.12788, -0.34343", \
+                        "-0.0000053757, -0.0016008, -0.0058324, -0.017095, -0.047236, -0.12790, -0.34344", \
+                        "0.00090476, -0.00077423, -0.0051817, -0.016701, -0.047049, -0.12781, -0.34339", \
+                        "0.0039225, 0.0021164, -0.0025816, -0.014677, -0.045789, -0.12714, -0.34305");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056420, 0.068947, 0.10173, 0.18742, 0.41342, 1.0151, 2.6208", \
-                        "0.060754, 0.073115, 0.10577, 0.19174, 0.41830, 1.0204, 2.6263", \
-                        "0.071730, 0.083942, 0.11623, 0.20184, 0.42878, 1.0315, 2.6378", \
-                        "0.095009, 0.10816, 0.14044, 0.22570, 0.45233, 1.0554, 2.6623", \
-                        "0.13468, 0.15216, 0.19202, 0.28117, 0.50768, 1.1106, 2.7181", \
-                        "0.20370, 0.22867, 0.28432, 0.39801, 0.63656, 1.2397, 2.8472", \
-                        "0.34416, 0.37722, 0.45260, 0.60944, 0.91235, 1.5396, 3.1473");
+                    values ("0.065715, 0.079003, 0.11347, 0.20327, 0.44039, 1.0717, 2.7565", \
+                        "0.069700, 0.082850, 0.11745, 0.20772, 0.44538, 1.0770, 2.7619", \
+                        "0.080506, 0.093427, 0.12759, 0.21784, 0.45600, 1.0882, 2.7735", \
+                        "0.10451, 0.11763, 0.15159, 0.24133, 0.47945, 1.1122, 2.7981", \
+                        "0.14630, 0.16368, 0.20418, 0.29652, 0.53442, 1.1674, 2.8540", \
+                        "0.21989, 0.24428, 0.29962, 0.41528, 0.66303, 1.2961, 2.9830", \
+                        "0.36692, 0.39892, 0.47341, 0.63160, 0.94204, 1.5957, 3.2827");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012324, 0.014544, 0.020146, 0.034246, 0.070795, 0.16759, 0.42554", \
-                        "0.016720, 0.019034, 0.024420, 0.038439, 0.074973, 0.17176, 0.42973", \
-                        "0.022390, 0.025816, 0.033363, 0.048428, 0.084825, 0.18155, 0.43947", \
-                        "0.027000, 0.032197, 0.043672, 0.066431, 0.10799, 0.20438, 0.46218", \
-                        "0.024980, 0.032842, 0.050335, 0.085217, 0.14841, 0.25786, 0.51481", \
-                        "0.0014748, 0.013379, 0.039987, 0.093294, 0.19016, 0.35557, 0.63787", \
-                        "-0.080949, -0.062825, -0.022219, 0.058996, 0.20694, 0.46018, 0.87975");
+                    values ("0.014958, 0.017498, 0.023891, 0.039976, 0.081713, 0.19232, 0.48694", \
+                        "0.019519, 0.021884, 0.028094, 0.044129, 0.085877, 0.19649, 0.49114", \
+                        "0.026396, 0.029895, 0.037725, 0.054071, 0.095715, 0.20629, 0.50092", \
+                        "0.033030, 0.038325, 0.050144, 0.073978, 0.11881, 0.22910, 0.52357", \
+                        "0.034266, 0.042165, 0.060121, 0.096471, 0.16320, 0.28225, 0.57601", \
+                        "0.015755, 0.027565, 0.054635, 0.10992, 0.21193, 0.38767, 0.69816", \
+                        "-0.059290, -0.041358, -0.00049774, 0.083163, 0.23829, 0.50688, 0.95474");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049092, 0.065699, 0.10996, 0.22805, 0.54310, 1.3845, 3.6309", \
-                        "0.049095, 0.065737, 0.10995, 0.22827, 0.54326, 1.3844, 3.6309", \
-                        "0.049270, 0.065768, 0.11005, 0.22814, 0.54322, 1.3845, 3.6307", \
-                        "0.055407, 0.070139, 0.11145, 0.22832, 0.54316, 1.3845, 3.6309", \
-                        "0.076435, 0.090782, 0.12814, 0.23427, 0.54335, 1.3845, 3.6309", \
-                        "0.11616, 0.13339, 0.17558, 0.27669, 0.55664, 1.3845, 3.6307", \
-                        "0.17923, 0.20148, 0.25635, 0.37892, 0.65158, 1.4085, 3.6309");
+                    values ("0.059645, 0.077307, 0.12411, 0.24878, 0.58152, 1.4695, 3.8409", \
+                        "0.059691, 0.077224, 0.12423, 0.24883, 0.58152, 1.4694, 3.8409", \
+                        "0.059733, 0.077299, 0.12418, 0.24899, 0.58145, 1.4694, 3.8407", \
+                        "0.064859, 0.080837, 0.12492, 0.24901, 0.58144, 1.4694, 3.8408", \
+                        "0.086357, 0.10170, 0.14024, 0.25398, 0.58139, 1.4696, 3.8409", \
+                        "0.12799, 0.14575, 0.18870, 0.29419, 0.59328, 1.4696, 3.8409", \
+                        "0.19520, 0.21735, 0.27290, 0.39903, 0.68456, 1.4903, 3.8408");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091300, 0.011741, 0.018536, 0.036257, 0.083597, 0.21033, 0.54901", \
-                        "0.011073, 0.013072, 0.018966, 0.036192, 0.083599, 0.21034, 0.54894", \
-                        "0.017168, 0.019585, 0.024998, 0.038983, 0.083595, 0.21034, 0.54900", \
-                        "0.027510, 0.031179, 0.039205, 0.055054, 0.091241, 0.21039, 0.54902", \
-                        "0.045393, 0.051049, 0.063271, 0.087122, 0.13016, 0.22673, 0.54904", \
-                        "0.077580, 0.086291, 0.10502, 0.14104, 0.20562, 0.31562, 0.57933", \
-                        "0.13808, 0.15218, 0.18126, 0.23582, 0.33212, 0.49791, 0.77570");
+                    values ("0.012206, 0.015272, 0.023196, 0.044115, 0.10007, 0.24947, 0.64800", \
+                        "0.013567, 0.016110, 0.023301, 0.044073, 0.10009, 0.24952, 0.64801", \
+                        "0.020185, 0.022713, 0.028536, 0.046023, 0.10010, 0.24959, 0.64805", \
+                        "0.031911, 0.035547, 0.043870, 0.061298, 0.10585, 0.24955, 0.64803", \
+                        "0.052158, 0.057767, 0.070088, 0.095125, 0.14241, 0.26181, 0.64802", \
+                        "0.087940, 0.096561, 0.11519, 0.15273, 0.22104, 0.34441, 0.66890", \
+                        "0.15437, 0.16782, 0.19611, 0.25229, 0.35445, 0.53228, 0.84764");
                 }
             }
         }

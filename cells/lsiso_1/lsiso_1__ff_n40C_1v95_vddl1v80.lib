@@ -62,7 +62,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v80") {
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.035018;
+            value : 0.035017;
             when : "A&!SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0047798;
-            rise_capacitance : 0.0047801;
-            fall_capacitance : 0.0047796;
+            capacitance : 0.0048230;
+            rise_capacitance : 0.0048232;
+            fall_capacitance : 0.0048228;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022097;
-            rise_capacitance : 0.0022062;
-            fall_capacitance : 0.0022131;
+            capacitance : 0.0023194;
+            rise_capacitance : 0.0023156;
+            fall_capacitance : 0.0023232;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.072561;
+            max_capacitance : 0.066818;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060143, 0.073189, 0.10670, 0.19306, 0.41944, 1.0212, 2.6269", \
-                        "0.064366, 0.077279, 0.11066, 0.19721, 0.42395, 1.0260, 2.6318", \
-                        "0.072869, 0.085662, 0.11884, 0.20544, 0.43268, 1.0351, 2.6412", \
-                        "0.086817, 0.099494, 0.13237, 0.21870, 0.44623, 1.0492, 2.6556", \
-                        "0.10890, 0.12138, 0.15385, 0.23977, 0.46707, 1.0705, 2.6774", \
-                        "0.14530, 0.15780, 0.18963, 0.27458, 0.50126, 1.1047, 2.7121", \
-                        "0.20869, 0.22254, 0.25396, 0.33736, 0.56224, 1.1648, 2.7722");
+                    values ("0.069648, 0.083154, 0.11794, 0.20805, 0.44522, 1.0765, 2.7613", \
+                        "0.074018, 0.087407, 0.12217, 0.21257, 0.44998, 1.0814, 2.7662", \
+                        "0.082800, 0.096066, 0.13075, 0.22139, 0.45934, 1.0910, 2.7760", \
+                        "0.097409, 0.11064, 0.14503, 0.23561, 0.47397, 1.1062, 2.7914", \
+                        "0.12077, 0.13376, 0.16782, 0.25816, 0.49657, 1.1293, 2.8149", \
+                        "0.15936, 0.17221, 0.20565, 0.29506, 0.53313, 1.1660, 2.8522", \
+                        "0.22414, 0.23739, 0.27026, 0.35832, 0.59487, 1.2273, 2.9137");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17520, 0.18071, 0.19240, 0.21510, 0.25998, 0.36063, 0.61886", \
-                        "0.17761, 0.18311, 0.19477, 0.21745, 0.26235, 0.36300, 0.62122", \
-                        "0.18901, 0.19450, 0.20614, 0.22880, 0.27369, 0.37434, 0.63256", \
-                        "0.21904, 0.22450, 0.23614, 0.25879, 0.30368, 0.40433, 0.66259", \
-                        "0.27525, 0.28070, 0.29232, 0.31498, 0.35988, 0.46054, 0.71883", \
-                        "0.36792, 0.37341, 0.38509, 0.40784, 0.45293, 0.55401, 0.81248", \
-                        "0.52877, 0.53425, 0.54590, 0.56860, 0.61359, 0.71447, 0.97335");
+                    values ("0.18515, 0.19071, 0.20278, 0.22699, 0.27644, 0.38985, 0.68288", \
+                        "0.18711, 0.19264, 0.20468, 0.22890, 0.27836, 0.39177, 0.68497", \
+                        "0.19789, 0.20338, 0.21541, 0.23959, 0.28904, 0.40245, 0.69567", \
+                        "0.22737, 0.23289, 0.24488, 0.26906, 0.31851, 0.43191, 0.72500", \
+                        "0.28191, 0.28739, 0.29937, 0.32353, 0.37297, 0.48638, 0.77966", \
+                        "0.37147, 0.37697, 0.38904, 0.41333, 0.46307, 0.57706, 0.87038", \
+                        "0.52793, 0.53344, 0.54548, 0.56975, 0.61937, 0.73311, 1.0270");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049791, 0.066213, 0.11034, 0.22825, 0.54327, 1.3845, 3.6307", \
-                        "0.049806, 0.066237, 0.11038, 0.22838, 0.54327, 1.3843, 3.6307", \
-                        "0.049797, 0.066261, 0.11041, 0.22838, 0.54318, 1.3845, 3.6307", \
-                        "0.050333, 0.066701, 0.11052, 0.22840, 0.54325, 1.3844, 3.6309", \
-                        "0.051729, 0.067544, 0.11099, 0.22865, 0.54324, 1.3843, 3.6309", \
-                        "0.058331, 0.071798, 0.11213, 0.22881, 0.54356, 1.3845, 3.6307", \
-                        "0.070061, 0.080949, 0.11616, 0.22897, 0.54374, 1.3847, 3.6310");
+                    values ("0.060098, 0.077585, 0.12416, 0.24885, 0.58138, 1.4695, 3.8408", \
+                        "0.060122, 0.077529, 0.12421, 0.24908, 0.58152, 1.4695, 3.8407", \
+                        "0.060109, 0.077486, 0.12417, 0.24893, 0.58155, 1.4695, 3.8409", \
+                        "0.060592, 0.077978, 0.12434, 0.24892, 0.58153, 1.4694, 3.8408", \
+                        "0.061638, 0.078649, 0.12473, 0.24936, 0.58159, 1.4696, 3.8407", \
+                        "0.066297, 0.081348, 0.12551, 0.24951, 0.58205, 1.4696, 3.8409", \
+                        "0.075009, 0.087840, 0.12810, 0.24973, 0.58196, 1.4700, 3.8410");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023829, 0.027350, 0.035310, 0.053265, 0.096802, 0.21580, 0.55017", \
-                        "0.023848, 0.027348, 0.035352, 0.053287, 0.096834, 0.21582, 0.55017", \
-                        "0.023852, 0.027364, 0.035346, 0.053302, 0.096845, 0.21582, 0.55016", \
-                        "0.023874, 0.027370, 0.035369, 0.053304, 0.096816, 0.21582, 0.55019", \
-                        "0.023900, 0.027370, 0.035388, 0.053319, 0.096850, 0.21581, 0.55020", \
-                        "0.024012, 0.027525, 0.035583, 0.053608, 0.097271, 0.21640, 0.55031", \
-                        "0.023962, 0.027503, 0.035494, 0.053460, 0.097003, 0.21624, 0.55125");
+                    values ("0.026927, 0.030596, 0.039313, 0.059843, 0.11119, 0.25199, 0.64420", \
+                        "0.026926, 0.030623, 0.039328, 0.059822, 0.11123, 0.25200, 0.64399", \
+                        "0.026929, 0.030591, 0.039339, 0.059852, 0.11121, 0.25208, 0.64418", \
+                        "0.026906, 0.030593, 0.039324, 0.059847, 0.11122, 0.25209, 0.64413", \
+                        "0.026861, 0.030557, 0.039307, 0.059827, 0.11118, 0.25209, 0.64413", \
+                        "0.027169, 0.030813, 0.039609, 0.060193, 0.11182, 0.25267, 0.64429", \
+                        "0.027106, 0.030794, 0.039552, 0.060100, 0.11149, 0.25270, 0.64530");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029652, 0.031400, 0.035890, 0.047469, 0.077879, 0.15868, 0.37388", \
-                        "0.029674, 0.031405, 0.035872, 0.047463, 0.077923, 0.15877, 0.37400", \
-                        "0.029982, 0.031676, 0.036118, 0.047721, 0.078265, 0.15917, 0.37442", \
-                        "0.031433, 0.033104, 0.037494, 0.049079, 0.079631, 0.16063, 0.37591", \
-                        "0.035336, 0.036957, 0.041287, 0.052797, 0.083336, 0.16439, 0.37981", \
-                        "0.044529, 0.046083, 0.050315, 0.061697, 0.092141, 0.17319, 0.38877", \
-                        "0.065495, 0.066989, 0.071100, 0.082292, 0.11250, 0.19346, 0.40914");
+                    values ("0.026991, 0.028700, 0.033121, 0.044605, 0.074943, 0.15570, 0.37050", \
+                        "0.027013, 0.028705, 0.033128, 0.044646, 0.075020, 0.15580, 0.37060", \
+                        "0.027378, 0.029053, 0.033468, 0.045024, 0.075468, 0.15628, 0.37111", \
+                        "0.028773, 0.030426, 0.034804, 0.046350, 0.076855, 0.15774, 0.37263", \
+                        "0.032456, 0.034071, 0.038386, 0.049875, 0.080389, 0.16135, 0.37634", \
+                        "0.041036, 0.042611, 0.046849, 0.058236, 0.088668, 0.16967, 0.38486", \
+                        "0.060122, 0.061652, 0.065805, 0.077038, 0.10728, 0.18821, 0.40364");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049931, 0.048507, 0.044566, 0.033614, 0.0035891, -0.077075, -0.29270", \
-                        "0.048744, 0.047296, 0.043351, 0.032372, 0.0023529, -0.078299, -0.29390", \
-                        "0.047914, 0.046460, 0.042507, 0.031518, 0.0014788, -0.079160, -0.29474", \
-                        "0.047716, 0.046259, 0.042289, 0.031289, 0.0012650, -0.079378, -0.29494", \
-                        "0.048595, 0.047133, 0.043152, 0.032156, 0.0021505, -0.078489, -0.29402", \
-                        "0.050691, 0.049232, 0.045243, 0.034237, 0.0042237, -0.076409, -0.29195", \
-                        "0.054959, 0.053510, 0.049514, 0.038508, 0.0085033, -0.072128, -0.28766");
+                    values ("0.046216, 0.044755, 0.040763, 0.029728, -0.00033051, -0.081001, -0.29657", \
+                        "0.045053, 0.043588, 0.039585, 0.028544, -0.0015127, -0.082176, -0.29774", \
+                        "0.044145, 0.042669, 0.038651, 0.027603, -0.0024537, -0.083114, -0.29868", \
+                        "0.043925, 0.042447, 0.038419, 0.027360, -0.0026995, -0.083357, -0.29892", \
+                        "0.044613, 0.043133, 0.039101, 0.028038, -0.0020017, -0.082656, -0.29821", \
+                        "0.046355, 0.044865, 0.040824, 0.029753, -0.00029522, -0.080941, -0.29647", \
+                        "0.050055, 0.048563, 0.044521, 0.033457, 0.0034135, -0.077226, -0.29276");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060143, 0.073189, 0.10670, 0.19306, 0.41944, 1.0212, 2.6269", \
-                        "0.064366, 0.077279, 0.11066, 0.19721, 0.42395, 1.0260, 2.6318", \
-                        "0.072869, 0.085662, 0.11884, 0.20544, 0.43268, 1.0351, 2.6412", \
-                        "0.086817, 0.099494, 0.13237, 0.21870, 0.44623, 1.0492, 2.6556", \
-                        "0.10890, 0.12138, 0.15385, 0.23977, 0.46707, 1.0705, 2.6774", \
-                        "0.14530, 0.15780, 0.18963, 0.27458, 0.50126, 1.1047, 2.7121", \
-                        "0.20869, 0.22254, 0.25396, 0.33736, 0.56224, 1.1648, 2.7722");
+                    values ("0.069648, 0.083154, 0.11794, 0.20805, 0.44522, 1.0765, 2.7613", \
+                        "0.074018, 0.087407, 0.12217, 0.21257, 0.44998, 1.0814, 2.7662", \
+                        "0.082800, 0.096066, 0.13075, 0.22139, 0.45934, 1.0910, 2.7760", \
+                        "0.097409, 0.11064, 0.14503, 0.23561, 0.47397, 1.1062, 2.7914", \
+                        "0.12077, 0.13376, 0.16782, 0.25816, 0.49657, 1.1293, 2.8149", \
+                        "0.15936, 0.17221, 0.20565, 0.29506, 0.53313, 1.1660, 2.8522", \
+                        "0.22414, 0.23739, 0.27026, 0.35832, 0.59487, 1.2273, 2.9137");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17520, 0.18071, 0.19240, 0.21510, 0.25998, 0.36063, 0.61886", \
-                        "0.17761, 0.18311, 0.19477, 0.21745, 0.26235, 0.36300, 0.62122", \
-                        "0.18901, 0.19450, 0.20614, 0.22880, 0.27369, 0.37434, 0.63256", \
-                        "0.21904, 0.22450, 0.23614, 0.25879, 0.30368, 0.40433, 0.66259", \
-                        "0.27525, 0.28070, 0.29232, 0.31498, 0.35988, 0.46054, 0.71883", \
-                        "0.36792, 0.37341, 0.38509, 0.40784, 0.45293, 0.55401, 0.81248", \
-                        "0.52877, 0.53425, 0.54590, 0.56860, 0.61359, 0.71447, 0.97335");
+                    values ("0.18515, 0.19071, 0.20278, 0.22699, 0.27644, 0.38985, 0.68288", \
+                        "0.18711, 0.19264, 0.20468, 0.22890, 0.27836, 0.39177, 0.68497", \
+                        "0.19789, 0.20338, 0.21541, 0.23959, 0.28904, 0.40245, 0.69567", \
+                        "0.22737, 0.23289, 0.24488, 0.26906, 0.31851, 0.43191, 0.72500", \
+                        "0.28191, 0.28739, 0.29937, 0.32353, 0.37297, 0.48638, 0.77966", \
+                        "0.37147, 0.37697, 0.38904, 0.41333, 0.46307, 0.57706, 0.87038", \
+                        "0.52793, 0.53344, 0.54548, 0.56975, 0.61937, 0.73311, 1.0270");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049791, 0.066213, 0.11034, 0.22825, 0.54327, 1.3845, 3.6307", \
-                        "0.049806, 0.066237, 0.11038, 0.22838, 0.54327, 1.3843, 3.6307", \
-                        "0.049797, 0.066261, 0.11041, 0.22838, 0.54318, 1.3845, 3.6307", \
-                        "0.050333, 0.066701, 0.11052, 0.22840, 0.54325, 1.3844, 3.6309", \
-                        "0.051729, 0.067544, 0.11099, 0.22865, 0.54324, 1.3843, 3.6309", \
-                        "0.058331, 0.071798, 0.11213, 0.22881, 0.54356, 1.3845, 3.6307", \
-                        "0.070061, 0.080949, 0.11616, 0.22897, 0.54374, 1.3847, 3.6310");
+                    values ("0.060098, 0.077585, 0.12416, 0.24885, 0.58138, 1.4695, 3.8408", \
+                        "0.060122, 0.077529, 0.12421, 0.24908, 0.58152, 1.4695, 3.8407", \
+                        "0.060109, 0.077486, 0.12417, 0.24893, 0.58155, 1.4695, 3.8409", \
+                        "0.060592, 0.077978, 0.12434, 0.24892, 0.58153, 1.4694, 3.8408", \
+                        "0.061638, 0.078649, 0.12473, 0.24936, 0.58159, 1.4696, 3.8407", \
+                        "0.066297, 0.081348, 0.12551, 0.24951, 0.58205, 1.4696, 3.8409", \
+                        "0.075009, 0.087840, 0.12810, 0.24973, 0.58196, 1.4700, 3.8410");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023829, 0.027350, 0.035310, 0.053265, 0.096802, 0.21580, 0.55017", \
-                        "0.023848, 0.027348, 0.035352, 0.053287, 0.096834, 0.21582, 0.55017", \
-                        "0.023852, 0.027364, 0.035346, 0.053302, 0.096845, 0.21582, 0.55016", \
-                        "0.023874, 0.027370, 0.035369, 0.053304, 0.096816, 0.21582, 0.55019", \
-                        "0.023900, 0.027370, 0.035388, 0.053319, 0.096850, 0.21581, 0.55020", \
-                        "0.024012, 0.027525, 0.035583, 0.053608, 0.097271, 0.21640, 0.55031", \
-                        "0.023962, 0.027503, 0.035494, 0.053460, 0.097003, 0.21624, 0.55125");
+                    values ("0.026927, 0.030596, 0.039313, 0.059843, 0.11119, 0.25199, 0.64420", \
+                        "0.026926, 0.030623, 0.039328, 0.059822, 0.11123, 0.25200, 0.64399", \
+                        "0.026929, 0.030591, 0.039339, 0.059852, 0.11121, 0.25208, 0.64418", \
+                        "0.026906, 0.030593, 0.039324, 0.059847, 0.11122, 0.25209, 0.64413", \
+                        "0.026861, 0.030557, 0.039307, 0.059827, 0.11118, 0.25209, 0.64413", \
+                        "0.027169, 0.030813, 0.039609, 0.060193, 0.11182, 0.25267, 0.64429", \
+                        "0.027106, 0.030794, 0.039552, 0.060100, 0.11149, 0.25270, 0.64530");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056374, 0.068908, 0.10170, 0.18737, 0.41338, 1.0151, 2.6207", \
-                        "0.060737, 0.073078, 0.10574, 0.19170, 0.41824, 1.0204, 2.6262", \
-                        "0.071703, 0.083908, 0.11620, 0.20182, 0.42876, 1.0314, 2.6377", \
-                        "0.094991, 0.10814, 0.14042, 0.22569, 0.45229, 1.0554, 2.6623", \
-                        "0.13467, 0.15215, 0.19201, 0.28115, 0.50765, 1.1106, 2.7180", \
-                        "0.20369, 0.22866, 0.28431, 0.39799, 0.63654, 1.2397, 2.8471", \
-                        "0.34415, 0.37721, 0.45259, 0.60943, 0.91234, 1.5396, 3.1472");
+                    values ("0.065675, 0.078965, 0.11343, 0.20323, 0.44034, 1.0716, 2.7564", \
+                        "0.069653, 0.082818, 0.11741, 0.20771, 0.44533, 1.0769, 2.7619", \
+                        "0.080472, 0.093400, 0.12756, 0.21779, 0.45597, 1.0882, 2.7734", \
+                        "0.10449, 0.11761, 0.15157, 0.24131, 0.47942, 1.1122, 2.7980", \
+                        "0.14629, 0.16366, 0.20416, 0.29651, 0.53440, 1.1674, 2.8539", \
+                        "0.21989, 0.24427, 0.29961, 0.41527, 0.66301, 1.2961, 2.9830", \
+                        "0.36691, 0.39892, 0.47340, 0.63159, 0.94203, 1.5957, 3.2827");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012330, 0.014550, 0.020150, 0.034249, 0.070796, 0.16759, 0.42557", \
-                        "0.016725, 0.019039, 0.024424, 0.038441, 0.074974, 0.17176, 0.42973", \
-                        "0.022389, 0.025820, 0.033364, 0.048430, 0.084826, 0.18155, 0.43949", \
-                        "0.027004, 0.032199, 0.043675, 0.066431, 0.10799, 0.20437, 0.46218", \
-                        "0.024982, 0.032842, 0.050336, 0.085217, 0.14841, 0.25786, 0.51481", \
-                        "0.0014724, 0.013377, 0.039986, 0.093295, 0.19016, 0.35557, 0.63787", \
-                        "-0.080956, -0.062830, -0.022223, 0.058995, 0.20694, 0.46018, 0.87975");
+                    values ("0.014963, 0.017502, 0.023894, 0.039977, 0.081713, 0.19232, 0.48694", \
+                        "0.019522, 0.021888, 0.028097, 0.044131, 0.085877, 0.19649, 0.49114", \
+                        "0.026400, 0.029897, 0.037727, 0.054072, 0.095714, 0.20629, 0.50092", \
+                        "0.033031, 0.038325, 0.050145, 0.073980, 0.11882, 0.22910, 0.52358", \
+                        "0.034267, 0.042163, 0.060120, 0.096470, 0.16320, 0.28225, 0.57601", \
+                        "0.015750, 0.027561, 0.054633, 0.10992, 0.21193, 0.38767, 0.69816", \
+                        "-0.059297, -0.041364, -0.00050176, 0.083161, 0.23829, 0.50688, 0.95474");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049070, 0.065685, 0.10999, 0.22805, 0.54307, 1.3844, 3.6308", \
-                        "0.049087, 0.065673, 0.11002, 0.22823, 0.54316, 1.3844, 3.6309", \
-                        "0.049252, 0.065759, 0.11003, 0.22816, 0.54323, 1.3844, 3.6308", \
-                        "0.055480, 0.070138, 0.11145, 0.22829, 0.54320, 1.3845, 3.6307", \
-                        "0.076449, 0.090772, 0.12811, 0.23425, 0.54333, 1.3844, 3.6309", \
-                        "0.11617, 0.13339, 0.17558, 0.27667, 0.55662, 1.3845, 3.6307", \
-                        "0.17925, 0.20149, 0.25634, 0.37891, 0.65157, 1.4084, 3.6309");
+                    values ("0.059626, 0.077261, 0.12409, 0.24880, 0.58149, 1.4695, 3.8408", \
+                        "0.059675, 0.077207, 0.12421, 0.24901, 0.58147, 1.4694, 3.8408", \
+                        "0.059723, 0.077271, 0.12416, 0.24887, 0.58144, 1.4694, 3.8407", \
+                        "0.064833, 0.080791, 0.12490, 0.24900, 0.58138, 1.4694, 3.8408", \
+                        "0.086338, 0.10168, 0.14025, 0.25401, 0.58139, 1.4695, 3.8409", \
+                        "0.12799, 0.14575, 0.18869, 0.29418, 0.59326, 1.4695, 3.8409", \
+                        "0.19522, 0.21736, 0.27290, 0.39902, 0.68455, 1.4903, 3.8408");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091279, 0.011747, 0.018533, 0.036251, 0.083594, 0.21033, 0.54900", \
-                        "0.011066, 0.013067, 0.018958, 0.036186, 0.083594, 0.21035, 0.54894", \
-                        "0.017152, 0.019574, 0.024988, 0.038965, 0.083591, 0.21033, 0.54895", \
-                        "0.027489, 0.031160, 0.039199, 0.055051, 0.091230, 0.21039, 0.54902", \
-                        "0.045372, 0.051022, 0.063259, 0.087108, 0.13016, 0.22673, 0.54903", \
-                        "0.077557, 0.086273, 0.10499, 0.14104, 0.20561, 0.31563, 0.57933", \
-                        "0.13805, 0.15217, 0.18125, 0.23581, 0.33211, 0.49791, 0.77571");
+                    values ("0.012205, 0.015271, 0.023191, 0.044109, 0.10006, 0.24950, 0.64800", \
+                        "0.013562, 0.016105, 0.023295, 0.044067, 0.10009, 0.24949, 0.64800", \
+                        "0.020174, 0.022704, 0.028530, 0.046009, 0.10010, 0.24960, 0.64805", \
+                        "0.031897, 0.035534, 0.043859, 0.061264, 0.10581, 0.24957, 0.64799", \
+                        "0.052140, 0.057753, 0.070078, 0.095118, 0.14241, 0.26181, 0.64802", \
+                        "0.087923, 0.096546, 0.11518, 0.15273, 0.22104, 0.34440, 0.66889", \
+                        "0.15436, 0.16780, 0.19610, 0.25229, 0.35445, 0.53227, 0.84764");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011718, 0.013396, 0.017796, 0.029291, 0.059658, 0.14043, 0.35564", \
-                        "0.011525, 0.013179, 0.017564, 0.029098, 0.059546, 0.14039, 0.35562", \
-                        "0.011402, 0.013022, 0.017368, 0.028881, 0.059361, 0.14029, 0.35558", \
-                        "0.011322, 0.012936, 0.017239, 0.028672, 0.059129, 0.14012, 0.35548", \
-                        "0.011284, 0.012890, 0.017166, 0.028557, 0.058926, 0.13988, 0.35536", \
-                        "0.011831, 0.013343, 0.017490, 0.028724, 0.058933, 0.13974, 0.35520", \
-                        "0.014489, 0.015781, 0.019542, 0.030265, 0.059884, 0.14019, 0.35533");
+                    values ("0.013259, 0.014942, 0.019329, 0.030788, 0.061118, 0.14187, 0.35667", \
+                        "0.013040, 0.014705, 0.019101, 0.030622, 0.061032, 0.14184, 0.35666", \
+                        "0.012890, 0.014526, 0.018873, 0.030390, 0.060873, 0.14176, 0.35664", \
+                        "0.012790, 0.014410, 0.018718, 0.030168, 0.060645, 0.14161, 0.35658", \
+                        "0.012740, 0.014344, 0.018625, 0.030018, 0.060421, 0.14139, 0.35648", \
+                        "0.013249, 0.014768, 0.018917, 0.030162, 0.060391, 0.14122, 0.35637", \
+                        "0.015830, 0.017132, 0.020893, 0.031618, 0.061267, 0.14161, 0.35654");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00040801, -0.0011659, -0.0053971, -0.016720, -0.046939, -0.12765, -0.34325", \
-                        "0.00026270, -0.0013024, -0.0055139, -0.016808, -0.047021, -0.12773, -0.34330", \
-                        "0.000089598, -0.0014645, -0.0056456, -0.016902, -0.047084, -0.12776, -0.34332", \
-                        "-0.000059939, -0.0016093, -0.0057788, -0.017000, -0.047146, -0.12783, -0.34338", \
-                        "0.000081653, -0.0015182, -0.0057610, -0.017032, -0.047177, -0.12784, -0.34339", \
-                        "0.0010945, -0.00059450, -0.0050278, -0.016582, -0.046960, -0.12774, -0.34333", \
-                        "0.0043176, 0.0024930, -0.0022439, -0.014393, -0.045581, -0.12701, -0.34296");
+                    values ("0.00038297, -0.0011974, -0.0054274, -0.016739, -0.046961, -0.12768, -0.34325", \
+                        "0.00024558, -0.0013236, -0.0055358, -0.016830, -0.047042, -0.12776, -0.34332", \
+                        "0.000073864, -0.0014817, -0.0056654, -0.016924, -0.047109, -0.12781, -0.34337", \
+                        "-0.000075694, -0.0016308, -0.0058020, -0.017025, -0.047172, -0.12785, -0.34340", \
+                        "0.000022037, -0.0015734, -0.0058049, -0.017067, -0.047209, -0.12787, -0.34341", \
+                        "0.00093205, -0.00074691, -0.0051542, -0.016674, -0.047022, -0.12778, -0.34337", \
+                        "0.0039497, 0.0021436, -0.0025542, -0.014650, -0.045761, -0.12711, -0.34302");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ff_n40C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.056374, 0.068908, 0.10170, 0.18737, 0.41338, 1.0151, 2.6207", \
-                        "0.060737, 0.073078, 0.10574, 0.19170, 0.41824, 1.0204, 2.6262", \
-                        "0.071703, 0.083908, 0.11620, 0.20182, 0.42876, 1.0314, 2.6377", \
-                        "0.094991, 0.10814, 0.14042, 0.22569, 0.45229, 1.0554, 2.6623", \
-                        "0.13467, 0.15215, 0.19201, 0.28115, 0.50765, 1.1106, 2.7180", \
-                        "0.20369, 0.22866, 0.28431, 0.39799, 0.63654, 1.2397, 2.8471", \
-                        "0.34415, 0.37721, 0.45259, 0.60943, 0.91234, 1.5396, 3.1472");
+                    values ("0.065675, 0.078965, 0.11343, 0.20323, 0.44034, 1.0716, 2.7564", \
+                        "0.069653, 0.082818, 0.11741, 0.20771, 0.44533, 1.0769, 2.7619", \
+                        "0.080472, 0.093400, 0.12756, 0.21779, 0.45597, 1.0882, 2.7734", \
+                        "0.10449, 0.11761, 0.15157, 0.24131, 0.47942, 1.1122, 2.7980", \
+                        "0.14629, 0.16366, 0.20416, 0.29651, 0.53440, 1.1674, 2.8539", \
+                        "0.21989, 0.24427, 0.29961, 0.41527, 0.66301, 1.2961, 2.9830", \
+                        "0.36691, 0.39892, 0.47340, 0.63159, 0.94203, 1.5957, 3.2827");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.012330, 0.014550, 0.020150, 0.034249, 0.070796, 0.16759, 0.42557", \
-                        "0.016725, 0.019039, 0.024424, 0.038441, 0.074974, 0.17176, 0.42973", \
-                        "0.022389, 0.025820, 0.033364, 0.048430, 0.084826, 0.18155, 0.43949", \
-                        "0.027004, 0.032199, 0.043675, 0.066431, 0.10799, 0.20437, 0.46218", \
-                        "0.024982, 0.032842, 0.050336, 0.085217, 0.14841, 0.25786, 0.51481", \
-                        "0.0014724, 0.013377, 0.039986, 0.093295, 0.19016, 0.35557, 0.63787", \
-                        "-0.080956, -0.062830, -0.022223, 0.058995, 0.20694, 0.46018, 0.87975");
+                    values ("0.014963, 0.017502, 0.023894, 0.039977, 0.081713, 0.19232, 0.48694", \
+                        "0.019522, 0.021888, 0.028097, 0.044131, 0.085877, 0.19649, 0.49114", \
+                        "0.026400, 0.029897, 0.037727, 0.054072, 0.095714, 0.20629, 0.50092", \
+                        "0.033031, 0.038325, 0.050145, 0.073980, 0.11882, 0.22910, 0.52358", \
+                        "0.034267, 0.042163, 0.060120, 0.096470, 0.16320, 0.28225, 0.57601", \
+                        "0.015750, 0.027561, 0.054633, 0.10992, 0.21193, 0.38767, 0.69816", \
+                        "-0.059297, -0.041364, -0.00050176, 0.083161, 0.23829, 0.50688, 0.95474");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049070, 0.065685, 0.10999, 0.22805, 0.54307, 1.3844, 3.6308", \
-                        "0.049087, 0.065673, 0.11002, 0.22823, 0.54316, 1.3844, 3.6309", \
-                        "0.049252, 0.065759, 0.11003, 0.22816, 0.54323, 1.3844, 3.6308", \
-                        "0.055480, 0.070138, 0.11145, 0.22829, 0.54320, 1.3845, 3.6307", \
-                        "0.076449, 0.090772, 0.12811, 0.23425, 0.54333, 1.3844, 3.6309", \
-                        "0.11617, 0.13339, 0.17558, 0.27667, 0.55662, 1.3845, 3.6307", \
-                        "0.17925, 0.20149, 0.25634, 0.37891, 0.65157, 1.4084, 3.6309");
+                    values ("0.059626, 0.077261, 0.12409, 0.24880, 0.58149, 1.4695, 3.8408", \
+                        "0.059675, 0.077207, 0.12421, 0.24901, 0.58147, 1.4694, 3.8408", \
+                        "0.059723, 0.077271, 0.12416, 0.24887, 0.58144, 1.4694, 3.8407", \
+                        "0.064833, 0.080791, 0.12490, 0.24900, 0.58138, 1.4694, 3.8408", \
+                        "0.086338, 0.10168, 0.14025, 0.25401, 0.58139, 1.4695, 3.8409", \
+                        "0.12799, 0.14575, 0.18869, 0.29418, 0.59326, 1.4695, 3.8409", \
+                        "0.19522, 0.21736, 0.27290, 0.39902, 0.68455, 1.4903, 3.8408");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0091279, 0.011747, 0.018533, 0.036251, 0.083594, 0.21033, 0.54900", \
-                        "0.011066, 0.013067, 0.018958, 0.036186, 0.083594, 0.21035, 0.54894", \
-                        "0.017152, 0.019574, 0.024988, 0.038965, 0.083591, 0.21033, 0.54895", \
-                        "0.027489, 0.031160, 0.039199, 0.055051, 0.091230, 0.21039, 0.54902", \
-                        "0.045372, 0.051022, 0.063259, 0.087108, 0.13016, 0.22673, 0.54903", \
-                        "0.077557, 0.086273, 0.10499, 0.14104, 0.20561, 0.31563, 0.57933", \
-                        "0.13805, 0.15217, 0.18125, 0.23581, 0.33211, 0.49791, 0.77571");
+                    values ("0.012205, 0.015271, 0.023191, 0.044109, 0.10006, 0.24950, 0.64800", \
+                        "0.013562, 0.016105, 0.023295, 0.044067, 0.10009, 0.24949, 0.64800", \
+                        "0.020174, 0.022704, 0.028530, 0.046009, 0.10010, 0.24960, 0.64805", \
+                        "0.031897, 0.035534, 0.043859, 0.061264, 0.10581, 0.24957, 0.64799", \
+                        "0.052140, 0.057753, 0.070078, 0.095118, 0.14241, 0.26181, 0.64802", \
+                        "0.087923, 0.096546, 0.11518, 0.15273, 0.22104, 0.34440, 0.66889", \
+                        "0.15436, 0.16780, 0.19610, 0.25229, 0.35445, 0.53227, 0.84764");
                 }
             }
         }

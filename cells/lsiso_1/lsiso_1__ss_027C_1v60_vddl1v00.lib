@@ -52,13 +52,13 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
     }
     cell ("gatelabs__lsiso_1") {
         area : 47.546;
-        cell_leakage_power : 0.014079;
+        cell_leakage_power : 0.014078;
         leakage_power () {
             value : 0.012790;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.012790;
+            value : 0.012789;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -66,7 +66,7 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.015759;
+            value : 0.015758;
             when : "A&SLEEP";
         }
         is_level_shifter : true;
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0041680;
-            rise_capacitance : 0.0041663;
-            fall_capacitance : 0.0041696;
+            capacitance : 0.0042067;
+            rise_capacitance : 0.0042080;
+            fall_capacitance : 0.0042054;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0020525;
-            rise_capacitance : 0.0020494;
-            fall_capacitance : 0.0020555;
+            capacitance : 0.0021648;
+            rise_capacitance : 0.0021597;
+            fall_capacitance : 0.0021700;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.034387;
+            max_capacitance : 0.032080;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.37459, 0.40409, 0.47610, 0.66507, 1.1634, 2.4857, 6.0101", \
-                        "0.38201, 0.41145, 0.48356, 0.67250, 1.1709, 2.4932, 6.0175", \
-                        "0.39992, 0.42930, 0.50140, 0.69035, 1.1887, 2.5111, 6.0354", \
-                        "0.44376, 0.47329, 0.54535, 0.73414, 1.2324, 2.5550, 6.0793", \
-                        "0.55125, 0.58071, 0.65253, 0.84098, 1.3388, 2.6615, 6.1864", \
-                        "0.81548, 0.84463, 0.91609, 1.1037, 1.6010, 2.9240, 6.4497", \
-                        "1.4650, 1.4940, 1.5651, 1.7520, 2.2482, 3.5711, 7.0978");
+                    values ("0.37550, 0.40428, 0.47835, 0.67418, 1.1894, 2.5570, 6.2034", \
+                        "0.38339, 0.41215, 0.48623, 0.68208, 1.1974, 2.5650, 6.2113", \
+                        "0.40197, 0.43073, 0.50478, 0.70060, 1.2160, 2.5837, 6.2301", \
+                        "0.44648, 0.47525, 0.54920, 0.74487, 1.2603, 2.6282, 6.2747", \
+                        "0.55334, 0.58206, 0.65577, 0.85111, 1.3661, 2.7344, 6.3813", \
+                        "0.81200, 0.84046, 0.91386, 1.1083, 1.6230, 2.9916, 6.6393", \
+                        "1.4415, 1.4698, 1.5428, 1.7366, 2.2503, 3.6189, 7.2675");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("2.6844, 2.6956, 2.7192, 2.7648, 2.8539, 3.0508, 3.5555", \
-                        "2.6846, 2.6958, 2.7194, 2.7650, 2.8542, 3.0511, 3.5558", \
-                        "2.6892, 2.7004, 2.7241, 2.7698, 2.8589, 3.0559, 3.5607", \
-                        "2.7133, 2.7245, 2.7481, 2.7931, 2.8825, 3.0795, 3.5844", \
-                        "2.7999, 2.8111, 2.8346, 2.8801, 2.9685, 3.1642, 3.6684", \
-                        "3.0378, 3.0489, 3.0724, 3.1177, 3.2064, 3.4028, 3.9061", \
-                        "3.6213, 3.6325, 3.6559, 3.7012, 3.7900, 3.9869, 4.4905");
+                    values ("2.4090, 2.4198, 2.4431, 2.4895, 2.5832, 2.7961, 3.3468", \
+                        "2.4099, 2.4207, 2.4440, 2.4905, 2.5843, 2.7972, 3.3479", \
+                        "2.4158, 2.4267, 2.4500, 2.4966, 2.5904, 2.8032, 3.3540", \
+                        "2.4437, 2.4544, 2.4779, 2.5240, 2.6173, 2.8304, 3.3809", \
+                        "2.5339, 2.5446, 2.5679, 2.6142, 2.7075, 2.9193, 3.4693", \
+                        "2.7747, 2.7854, 2.8086, 2.8548, 2.9482, 3.1607, 3.7098", \
+                        "3.3604, 3.3711, 3.3942, 3.4404, 3.5340, 3.7471, 4.2970");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13509, 0.15990, 0.23904, 0.47614, 1.1248, 2.8602, 7.4948", \
-                        "0.13506, 0.16006, 0.23886, 0.47618, 1.1247, 2.8602, 7.4947", \
-                        "0.13503, 0.15995, 0.23902, 0.47623, 1.1247, 2.8603, 7.4948", \
-                        "0.13480, 0.15973, 0.23902, 0.47613, 1.1247, 2.8603, 7.4948", \
-                        "0.13423, 0.15952, 0.23888, 0.47625, 1.1247, 2.8603, 7.4947", \
-                        "0.13362, 0.15893, 0.23893, 0.47636, 1.1247, 2.8603, 7.4947", \
-                        "0.13511, 0.15975, 0.23903, 0.47658, 1.1249, 2.8603, 7.4948");
+                    values ("0.14106, 0.17080, 0.25825, 0.50801, 1.1804, 2.9781, 7.7787", \
+                        "0.14089, 0.17076, 0.25840, 0.50802, 1.1804, 2.9781, 7.7787", \
+                        "0.14080, 0.17039, 0.25842, 0.50801, 1.1804, 2.9781, 7.7787", \
+                        "0.14091, 0.17074, 0.25838, 0.50801, 1.1804, 2.9781, 7.7787", \
+                        "0.14033, 0.17052, 0.25834, 0.50809, 1.1804, 2.9781, 7.7787", \
+                        "0.13970, 0.17010, 0.25837, 0.50811, 1.1804, 2.9781, 7.7788", \
+                        "0.13998, 0.16994, 0.25843, 0.50834, 1.1804, 2.9782, 7.7788");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051137, 0.057433, 0.072326, 0.10687, 0.19186, 0.42504, 1.0806", \
-                        "0.051085, 0.057448, 0.072280, 0.10688, 0.19184, 0.42499, 1.0806", \
-                        "0.051191, 0.057573, 0.072359, 0.10684, 0.19189, 0.42510, 1.0806", \
-                        "0.051154, 0.057339, 0.072306, 0.10686, 0.19191, 0.42509, 1.0804", \
-                        "0.051115, 0.057362, 0.072441, 0.10693, 0.19187, 0.42503, 1.0805", \
-                        "0.051215, 0.057513, 0.072322, 0.10689, 0.19194, 0.42509, 1.0804", \
-                        "0.051178, 0.057464, 0.072404, 0.10694, 0.19193, 0.42505, 1.0806");
+                    values ("0.054940, 0.061394, 0.077130, 0.11475, 0.20932, 0.47028, 1.1978", \
+                        "0.055088, 0.061314, 0.077233, 0.11473, 0.20937, 0.47014, 1.1977", \
+                        "0.054925, 0.061536, 0.077114, 0.11473, 0.20933, 0.47010, 1.1980", \
+                        "0.054989, 0.061341, 0.077155, 0.11471, 0.20934, 0.47026, 1.1978", \
+                        "0.054967, 0.061488, 0.077255, 0.11471, 0.20940, 0.47028, 1.1982", \
+                        "0.054994, 0.061373, 0.077226, 0.11478, 0.20937, 0.47021, 1.1978", \
+                        "0.055039, 0.061333, 0.077242, 0.11474, 0.20933, 0.47013, 1.1978");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032808, 0.033846, 0.036721, 0.044443, 0.064965, 0.11741, 0.23910", \
-                        "0.032699, 0.033742, 0.036629, 0.044357, 0.064873, 0.11732, 0.23903", \
-                        "0.032558, 0.033600, 0.036497, 0.044208, 0.064733, 0.11720, 0.23898", \
-                        "0.032523, 0.033572, 0.036449, 0.044168, 0.064684, 0.11719, 0.23906", \
-                        "0.033009, 0.034070, 0.036941, 0.044650, 0.065152, 0.11771, 0.23980", \
-                        "0.035727, 0.036774, 0.039618, 0.047296, 0.067791, 0.12046, 0.24291", \
-                        "0.045964, 0.047007, 0.049839, 0.057491, 0.077927, 0.13069, 0.25362");
+                    values ("0.028594, 0.029683, 0.032600, 0.040352, 0.060820, 0.11251, 0.22950", \
+                        "0.028487, 0.029577, 0.032491, 0.040237, 0.060720, 0.11241, 0.22942", \
+                        "0.028362, 0.029452, 0.032365, 0.040115, 0.060599, 0.11231, 0.22937", \
+                        "0.028366, 0.029452, 0.032362, 0.040101, 0.060591, 0.11235, 0.22952", \
+                        "0.028836, 0.029922, 0.032819, 0.040562, 0.061035, 0.11288, 0.23028", \
+                        "0.031092, 0.032169, 0.035057, 0.042748, 0.063222, 0.11521, 0.23305", \
+                        "0.039345, 0.040419, 0.043289, 0.050955, 0.071383, 0.12354, 0.24205");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063079, 0.062141, 0.059514, 0.052183, 0.032074, -0.022245, -0.16746", \
-                        "0.062622, 0.061677, 0.059064, 0.051737, 0.031620, -0.022696, -0.16791", \
-                        "0.061798, 0.060860, 0.058235, 0.050910, 0.030797, -0.023510, -0.16872", \
-                        "0.060604, 0.059654, 0.057022, 0.049685, 0.029552, -0.024762, -0.16996", \
-                        "0.059338, 0.058378, 0.055724, 0.048381, 0.028249, -0.026086, -0.17130", \
-                        "0.058267, 0.057300, 0.054639, 0.047284, 0.027122, -0.027188, -0.17237", \
-                        "0.057382, 0.056404, 0.053736, 0.046366, 0.026212, -0.028077, -0.17326");
+                    values ("0.052430, 0.051448, 0.048761, 0.041366, 0.021197, -0.033126, -0.17831", \
+                        "0.052033, 0.051054, 0.048369, 0.040975, 0.020807, -0.033518, -0.17870", \
+                        "0.051330, 0.050350, 0.047670, 0.040279, 0.020110, -0.034222, -0.17940", \
+                        "0.050333, 0.049355, 0.046667, 0.039271, 0.019085, -0.035234, -0.18042", \
+                        "0.049267, 0.048285, 0.045591, 0.038189, 0.017997, -0.036338, -0.18151", \
+                        "0.048357, 0.047370, 0.044676, 0.037261, 0.017061, -0.037249, -0.18241", \
+                        "0.047617, 0.046625, 0.043925, 0.036503, 0.016312, -0.037975, -0.18312");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.37459, 0.40409, 0.47610, 0.66507, 1.1634, 2.4857, 6.0101", \
-                        "0.38201, 0.41145, 0.48356, 0.67250, 1.1709, 2.4932, 6.0175", \
-                        "0.39992, 0.42930, 0.50140, 0.69035, 1.1887, 2.5111, 6.0354", \
-                        "0.44376, 0.47329, 0.54535, 0.73414, 1.2324, 2.5550, 6.0793", \
-                        "0.55125, 0.58071, 0.65253, 0.84098, 1.3388, 2.6615, 6.1864", \
-                        "0.81548, 0.84463, 0.91609, 1.1037, 1.6010, 2.9240, 6.4497", \
-                        "1.4650, 1.4940, 1.5651, 1.7520, 2.2482, 3.5711, 7.0978");
+                    values ("0.37550, 0.40428, 0.47835, 0.67418, 1.1894, 2.5570, 6.2034", \
+                        "0.38339, 0.41215, 0.48623, 0.68208, 1.1974, 2.5650, 6.2113", \
+                        "0.40197, 0.43073, 0.50478, 0.70060, 1.2160, 2.5837, 6.2301", \
+                        "0.44648, 0.47525, 0.54920, 0.74487, 1.2603, 2.6282, 6.2747", \
+                        "0.55334, 0.58206, 0.65577, 0.85111, 1.3661, 2.7344, 6.3813", \
+                        "0.81200, 0.84046, 0.91386, 1.1083, 1.6230, 2.9916, 6.6393", \
+                        "1.4415, 1.4698, 1.5428, 1.7366, 2.2503, 3.6189, 7.2675");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("2.6844, 2.6956, 2.7192, 2.7648, 2.8539, 3.0508, 3.5555", \
-                        "2.6846, 2.6958, 2.7194, 2.7650, 2.8542, 3.0511, 3.5558", \
-                        "2.6892, 2.7004, 2.7241, 2.7698, 2.8589, 3.0559, 3.5607", \
-                        "2.7133, 2.7245, 2.7481, 2.7931, 2.8825, 3.0795, 3.5844", \
-                        "2.7999, 2.8111, 2.8346, 2.8801, 2.9685, 3.1642, 3.6684", \
-                        "3.0378, 3.0489, 3.0724, 3.1177, 3.2064, 3.4028, 3.9061", \
-                        "3.6213, 3.6325, 3.6559, 3.7012, 3.7900, 3.9869, 4.4905");
+                    values ("2.4090, 2.4198, 2.4431, 2.4895, 2.5832, 2.7961, 3.3468", \
+                        "2.4099, 2.4207, 2.4440, 2.4905, 2.5843, 2.7972, 3.3479", \
+                        "2.4158, 2.4267, 2.4500, 2.4966, 2.5904, 2.8032, 3.3540", \
+                        "2.4437, 2.4544, 2.4779, 2.5240, 2.6173, 2.8304, 3.3809", \
+                        "2.5339, 2.5446, 2.5679, 2.6142, 2.7075, 2.9193, 3.4693", \
+                        "2.7747, 2.7854, 2.8086, 2.8548, 2.9482, 3.1607, 3.7098", \
+                        "3.3604, 3.3711, 3.3942, 3.4404, 3.5340, 3.7471, 4.2970");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13509, 0.15990, 0.23904, 0.47614, 1.1248, 2.8602, 7.4948", \
-                        "0.13506, 0.16006, 0.23886, 0.47618, 1.1247, 2.8602, 7.4947", \
-                        "0.13503, 0.15995, 0.23902, 0.47623, 1.1247, 2.8603, 7.4948", \
-                        "0.13480, 0.15973, 0.23902, 0.47613, 1.1247, 2.8603, 7.4948", \
-                        "0.13423, 0.15952, 0.23888, 0.47625, 1.1247, 2.8603, 7.4947", \
-                        "0.13362, 0.15893, 0.23893, 0.47636, 1.1247, 2.8603, 7.4947", \
-                        "0.13511, 0.15975, 0.23903, 0.47658, 1.1249, 2.8603, 7.4948");
+                    values ("0.14106, 0.17080, 0.25825, 0.50801, 1.1804, 2.9781, 7.7787", \
+                        "0.14089, 0.17076, 0.25840, 0.50802, 1.1804, 2.9781, 7.7787", \
+                        "0.14080, 0.17039, 0.25842, 0.50801, 1.1804, 2.9781, 7.7787", \
+                        "0.14091, 0.17074, 0.25838, 0.50801, 1.1804, 2.9781, 7.7787", \
+                        "0.14033, 0.17052, 0.25834, 0.50809, 1.1804, 2.9781, 7.7787", \
+                        "0.13970, 0.17010, 0.25837, 0.50811, 1.1804, 2.9781, 7.7788", \
+                        "0.13998, 0.16994, 0.25843, 0.50834, 1.1804, 2.9782, 7.7788");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051137, 0.057433, 0.072326, 0.10687, 0.19186, 0.42504, 1.0806", \
-                        "0.051085, 0.057448, 0.072280, 0.10688, 0.19184, 0.42499, 1.0806", \
-                        "0.051191, 0.057573, 0.072359, 0.10684, 0.19189, 0.42510, 1.0806", \
-                        "0.051154, 0.057339, 0.072306, 0.10686, 0.19191, 0.42509, 1.0804", \
-                        "0.051115, 0.057362, 0.072441, 0.10693, 0.19187, 0.42503, 1.0805", \
-                        "0.051215, 0.057513, 0.072322, 0.10689, 0.19194, 0.42509, 1.0804", \
-                        "0.051178, 0.057464, 0.072404, 0.10694, 0.19193, 0.42505, 1.0806");
+                    values ("0.054940, 0.061394, 0.077130, 0.11475, 0.20932, 0.47028, 1.1978", \
+                        "0.055088, 0.061314, 0.077233, 0.11473, 0.20937, 0.47014, 1.1977", \
+                        "0.054925, 0.061536, 0.077114, 0.11473, 0.20933, 0.47010, 1.1980", \
+                        "0.054989, 0.061341, 0.077155, 0.11471, 0.20934, 0.47026, 1.1978", \
+                        "0.054967, 0.061488, 0.077255, 0.11471, 0.20940, 0.47028, 1.1982", \
+                        "0.054994, 0.061373, 0.077226, 0.11478, 0.20937, 0.47021, 1.1978", \
+                        "0.055039, 0.061333, 0.077242, 0.11474, 0.20933, 0.47013, 1.1978");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12953, 0.15651, 0.22729, 0.41354, 0.90829, 2.2278, 5.7506", \
-                        "0.13392, 0.16114, 0.23244, 0.41959, 0.91501, 2.2349, 5.7579", \
-                        "0.14809, 0.17507, 0.24634, 0.43419, 0.93065, 2.2512, 5.7746", \
-                        "0.18318, 0.20986, 0.28060, 0.46817, 0.96544, 2.2871, 5.8111", \
-                        "0.26027, 0.28689, 0.35724, 0.54411, 1.0410, 2.3636, 5.8886", \
-                        "0.41621, 0.45024, 0.53013, 0.71801, 1.2144, 2.5368, 6.0630", \
-                        "0.71032, 0.76173, 0.87491, 1.1089, 1.6154, 2.9380, 6.4644");
+                    values ("0.14633, 0.17450, 0.24794, 0.44090, 0.95297, 2.3184, 5.9638", \
+                        "0.15065, 0.17906, 0.25312, 0.44694, 0.95964, 2.3254, 5.9709", \
+                        "0.16437, 0.19262, 0.26688, 0.46151, 0.97522, 2.3417, 5.9875", \
+                        "0.19912, 0.22700, 0.30075, 0.49532, 1.0100, 2.3775, 6.0239", \
+                        "0.27591, 0.30358, 0.37684, 0.57069, 1.0853, 2.4539, 6.1013", \
+                        "0.43563, 0.46952, 0.55001, 0.74381, 1.2578, 2.6265, 6.2751", \
+                        "0.73859, 0.78831, 0.90010, 1.1360, 1.6574, 3.0261, 6.6753");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022637, 0.026857, 0.037576, 0.064931, 0.13634, 0.32577, 0.83072", \
-                        "0.028428, 0.032603, 0.043290, 0.070635, 0.14205, 0.33146, 0.83644", \
-                        "0.042146, 0.046289, 0.056754, 0.084029, 0.15544, 0.34484, 0.84980", \
-                        "0.066148, 0.072611, 0.086819, 0.11531, 0.18659, 0.37593, 0.88078", \
-                        "0.10248, 0.11295, 0.13586, 0.18001, 0.25888, 0.44791, 0.95261", \
-                        "0.15394, 0.17143, 0.20930, 0.28150, 0.40576, 0.61470, 1.1185", \
-                        "0.21503, 0.24524, 0.31007, 0.43156, 0.63561, 0.96138, 1.5030");
+                    values ("0.026396, 0.031027, 0.042805, 0.072860, 0.15132, 0.35913, 0.91234", \
+                        "0.032113, 0.036721, 0.048497, 0.078581, 0.15707, 0.36490, 0.91808", \
+                        "0.045917, 0.050323, 0.061927, 0.091997, 0.17052, 0.37836, 0.93148", \
+                        "0.072000, 0.078511, 0.092879, 0.12321, 0.20165, 0.40944, 0.96250", \
+                        "0.11195, 0.12231, 0.14528, 0.19027, 0.27355, 0.48105, 1.0340", \
+                        "0.16932, 0.18637, 0.22389, 0.29690, 0.42465, 0.64653, 1.1988", \
+                        "0.23966, 0.26880, 0.33244, 0.45430, 0.66284, 1.0002, 1.5800");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10530, 0.13965, 0.23089, 0.47449, 1.1247, 2.8602, 7.4948", \
-                        "0.10535, 0.13963, 0.23088, 0.47463, 1.1246, 2.8603, 7.4948", \
-                        "0.10530, 0.13963, 0.23101, 0.47455, 1.1247, 2.8602, 7.4947", \
-                        "0.10520, 0.13965, 0.23111, 0.47463, 1.1247, 2.8602, 7.4948", \
-                        "0.10955, 0.14195, 0.23126, 0.47461, 1.1246, 2.8603, 7.4947", \
-                        "0.14201, 0.17274, 0.25155, 0.47834, 1.1247, 2.8603, 7.4947", \
-                        "0.22036, 0.25584, 0.34102, 0.54333, 1.1360, 2.8603, 7.4949");
+                    values ("0.12475, 0.16017, 0.25492, 0.50705, 1.1803, 2.9781, 7.7788", \
+                        "0.12474, 0.16038, 0.25488, 0.50714, 1.1803, 2.9781, 7.7787", \
+                        "0.12472, 0.16025, 0.25495, 0.50717, 1.1804, 2.9781, 7.7788", \
+                        "0.12452, 0.16028, 0.25497, 0.50704, 1.1804, 2.9781, 7.7787", \
+                        "0.12761, 0.16136, 0.25468, 0.50719, 1.1804, 2.9781, 7.7787", \
+                        "0.16040, 0.19053, 0.27282, 0.50979, 1.1804, 2.9781, 7.7787", \
+                        "0.24148, 0.27622, 0.36155, 0.57056, 1.1896, 2.9781, 7.7787");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018106, 0.023073, 0.036134, 0.070797, 0.16362, 0.41206, 1.0760", \
-                        "0.017865, 0.022882, 0.036015, 0.070745, 0.16363, 0.41206, 1.0758", \
-                        "0.020396, 0.024507, 0.036361, 0.070677, 0.16365, 0.41209, 1.0759", \
-                        "0.032167, 0.036508, 0.046372, 0.074423, 0.16362, 0.41215, 1.0758", \
-                        "0.053738, 0.060437, 0.075233, 0.10401, 0.17514, 0.41210, 1.0759", \
-                        "0.094794, 0.10577, 0.12835, 0.17110, 0.24715, 0.43595, 1.0759", \
-                        "0.17492, 0.19216, 0.22887, 0.29447, 0.40759, 0.60077, 1.1177");
+                    values ("0.022714, 0.028271, 0.042994, 0.082111, 0.18629, 0.46334, 1.2012", \
+                        "0.022444, 0.028056, 0.042957, 0.082163, 0.18633, 0.46333, 1.2011", \
+                        "0.024342, 0.029193, 0.043045, 0.082158, 0.18641, 0.46341, 1.2012", \
+                        "0.036539, 0.041087, 0.051875, 0.084775, 0.18642, 0.46341, 1.2014", \
+                        "0.060792, 0.067499, 0.082365, 0.11266, 0.19526, 0.46340, 1.2015", \
+                        "0.10598, 0.11645, 0.13880, 0.18286, 0.26369, 0.48211, 1.2013", \
+                        "0.19278, 0.20968, 0.24447, 0.31090, 0.42848, 0.63672, 1.2329");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0079918, 0.0091007, 0.012006, 0.019687, 0.040063, 0.092838, 0.21632", \
-                        "0.0078652, 0.0089832, 0.011928, 0.019631, 0.040028, 0.092822, 0.21635", \
-                        "0.0077543, 0.0088551, 0.011789, 0.019534, 0.039971, 0.092827, 0.21645", \
-                        "0.0076618, 0.0087671, 0.011680, 0.019409, 0.039889, 0.092822, 0.21657", \
-                        "0.0076074, 0.0086973, 0.011590, 0.019289, 0.039760, 0.092809, 0.21699", \
-                        "0.0075734, 0.0086538, 0.011536, 0.019212, 0.039646, 0.092867, 0.21799", \
-                        "0.0075337, 0.0086140, 0.011493, 0.019154, 0.039571, 0.093086, 0.22017");
+                    values ("0.0089928, 0.010099, 0.013003, 0.020666, 0.041026, 0.093174, 0.21200", \
+                        "0.0088703, 0.0099858, 0.012918, 0.020617, 0.041004, 0.093172, 0.21203", \
+                        "0.0087460, 0.0098558, 0.012794, 0.020527, 0.040957, 0.093171, 0.21211", \
+                        "0.0086536, 0.0097506, 0.012668, 0.020401, 0.040871, 0.093174, 0.21230", \
+                        "0.0085903, 0.0096800, 0.012575, 0.020277, 0.040746, 0.093204, 0.21280", \
+                        "0.0085500, 0.0096345, 0.012516, 0.020194, 0.040626, 0.093325, 0.21397", \
+                        "0.0085143, 0.0095923, 0.012471, 0.020132, 0.040548, 0.093658, 0.21653");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00055080, -0.00051543, -0.0033671, -0.010988, -0.031334, -0.085667, -0.23078", \
-                        "0.00049004, -0.00057245, -0.0034196, -0.011034, -0.031378, -0.085709, -0.23083", \
-                        "0.00041820, -0.00064300, -0.0034793, -0.011087, -0.031417, -0.085725, -0.23087", \
-                        "0.00030117, -0.00074189, -0.0035577, -0.011135, -0.031453, -0.085791, -0.23090", \
-                        "0.00016919, -0.00086963, -0.0036649, -0.011211, -0.031495, -0.085798, -0.23090", \
-                        "0.000063501, -0.00098446, -0.0037870, -0.011318, -0.031563, -0.085833, -0.23092", \
-                        "0.000036814, -0.0010225, -0.0038519, -0.011412, -0.031656, -0.085889, -0.23095");
+                    values ("0.00052396, -0.00054329, -0.0033946, -0.011012, -0.031356, -0.085691, -0.23081", \
+                        "0.00047016, -0.00059426, -0.0034418, -0.011055, -0.031398, -0.085732, -0.23085", \
+                        "0.00039462, -0.00066250, -0.0034994, -0.011103, -0.031439, -0.085770, -0.23089", \
+                        "0.00028529, -0.00075957, -0.0035756, -0.011156, -0.031475, -0.085797, -0.23091", \
+                        "0.00015438, -0.00088652, -0.0036859, -0.011233, -0.031516, -0.085824, -0.23093", \
+                        "0.000043704, -0.0010030, -0.0038060, -0.011338, -0.031587, -0.085857, -0.23094", \
+                        "0.000010954, -0.0010486, -0.0038770, -0.011436, -0.031680, -0.085913, -0.23097");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12953, 0.15651, 0.22729, 0.41354, 0.90829, 2.2278, 5.7506", \
-                        "0.13392, 0.16114, 0.23244, 0.41959, 0.91501, 2.2349, 5.7579", \
-                        "0.14809, 0.17507, 0.24634, 0.43419, 0.93065, 2.2512, 5.7746", \
-                        "0.18318, 0.20986, 0.28060, 0.46817, 0.96544, 2.2871, 5.8111", \
-                        "0.26027, 0.28689, 0.35724, 0.54411, 1.0410, 2.3636, 5.8886", \
-                        "0.41621, 0.45024, 0.53013, 0.71801, 1.2144, 2.5368, 6.0630", \
-                        "0.71032, 0.76173, 0.87491, 1.1089, 1.6154, 2.9380, 6.4644");
+                    values ("0.14633, 0.17450, 0.24794, 0.44090, 0.95297, 2.3184, 5.9638", \
+                        "0.15065, 0.17906, 0.25312, 0.44694, 0.95964, 2.3254, 5.9709", \
+                        "0.16437, 0.19262, 0.26688, 0.46151, 0.97522, 2.3417, 5.9875", \
+                        "0.19912, 0.22700, 0.30075, 0.49532, 1.0100, 2.3775, 6.0239", \
+                        "0.27591, 0.30358, 0.37684, 0.57069, 1.0853, 2.4539, 6.1013", \
+                        "0.43563, 0.46952, 0.55001, 0.74381, 1.2578, 2.6265, 6.2751", \
+                        "0.73859, 0.78831, 0.90010, 1.1360, 1.6574, 3.0261, 6.6753");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022637, 0.026857, 0.037576, 0.064931, 0.13634, 0.32577, 0.83072", \
-                        "0.028428, 0.032603, 0.043290, 0.070635, 0.14205, 0.33146, 0.83644", \
-                        "0.042146, 0.046289, 0.056754, 0.084029, 0.15544, 0.34484, 0.84980", \
-                        "0.066148, 0.072611, 0.086819, 0.11531, 0.18659, 0.37593, 0.88078", \
-                        "0.10248, 0.11295, 0.13586, 0.18001, 0.25888, 0.44791, 0.95261", \
-                        "0.15394, 0.17143, 0.20930, 0.28150, 0.40576, 0.61470, 1.1185", \
-                        "0.21503, 0.24524, 0.31007, 0.43156, 0.63561, 0.96138, 1.5030");
+                    values ("0.026396, 0.031027, 0.042805, 0.072860, 0.15132, 0.35913, 0.91234", \
+                        "0.032113, 0.036721, 0.048497, 0.078581, 0.15707, 0.36490, 0.91808", \
+                        "0.045917, 0.050323, 0.061927, 0.091997, 0.17052, 0.37836, 0.93148", \
+                        "0.072000, 0.078511, 0.092879, 0.12321, 0.20165, 0.40944, 0.96250", \
+                        "0.11195, 0.12231, 0.14528, 0.19027, 0.27355, 0.48105, 1.0340", \
+                        "0.16932, 0.18637, 0.22389, 0.29690, 0.42465, 0.64653, 1.1988", \
+                        "0.23966, 0.26880, 0.33244, 0.45430, 0.66284, 1.0002, 1.5800");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10530, 0.13965, 0.23089, 0.47449, 1.1247, 2.8602, 7.4948", \
-                        "0.10535, 0.13963, 0.23088, 0.47463, 1.1246, 2.8603, 7.4948", \
-                        "0.10530, 0.13963, 0.23101, 0.47455, 1.1247, 2.8602, 7.4947", \
-                        "0.10520, 0.13965, 0.23111, 0.47463, 1.1247, 2.8602, 7.4948", \
-                        "0.10955, 0.14195, 0.23126, 0.47461, 1.1246, 2.8603, 7.4947", \
-                        "0.14201, 0.17274, 0.25155, 0.47834, 1.1247, 2.8603, 7.4947", \
-                        "0.22036, 0.25584, 0.34102, 0.54333, 1.1360, 2.8603, 7.4949");
+                    values ("0.12475, 0.16017, 0.25492, 0.50705, 1.1803, 2.9781, 7.7788", \
+                        "0.12474, 0.16038, 0.25488, 0.50714, 1.1803, 2.9781, 7.7787", \
+                        "0.12472, 0.16025, 0.25495, 0.50717, 1.1804, 2.9781, 7.7788", \
+                        "0.12452, 0.16028, 0.25497, 0.50704, 1.1804, 2.9781, 7.7787", \
+                        "0.12761, 0.16136, 0.25468, 0.50719, 1.1804, 2.9781, 7.7787", \
+                        "0.16040, 0.19053, 0.27282, 0.50979, 1.1804, 2.9781, 7.7787", \
+                        "0.24148, 0.27622, 0.36155, 0.57056, 1.1896, 2.9781, 7.7787");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018106, 0.023073, 0.036134, 0.070797, 0.16362, 0.41206, 1.0760", \
-                        "0.017865, 0.022882, 0.036015, 0.070745, 0.16363, 0.41206, 1.0758", \
-                        "0.020396, 0.024507, 0.036361, 0.070677, 0.16365, 0.41209, 1.0759", \
-                        "0.032167, 0.036508, 0.046372, 0.074423, 0.16362, 0.41215, 1.0758", \
-                        "0.053738, 0.060437, 0.075233, 0.10401, 0.17514, 0.41210, 1.0759", \
-                        "0.094794, 0.10577, 0.12835, 0.17110, 0.24715, 0.43595, 1.0759", \
-                        "0.17492, 0.19216, 0.22887, 0.29447, 0.40759, 0.60077, 1.1177");
+                    values ("0.022714, 0.028271, 0.042994, 0.082111, 0.18629, 0.46334, 1.2012", \
+                        "0.022444, 0.028056, 0.042957, 0.082163, 0.18633, 0.46333, 1.2011", \
+                        "0.024342, 0.029193, 0.043045, 0.082158, 0.18641, 0.46341, 1.2012", \
+                        "0.036539, 0.041087, 0.051875, 0.084775, 0.18642, 0.46341, 1.2014", \
+                        "0.060792, 0.067499, 0.082365, 0.11266, 0.19526, 0.46340, 1.2015", \
+                        "0.10598, 0.11645, 0.13880, 0.18286, 0.26369, 0.48211, 1.2013", \
+                        "0.19278, 0.20968, 0.24447, 0.31090, 0.42848, 0.63672, 1.2329");
                 }
             }
         }

@@ -52,7 +52,7 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v20") {
     }
     cell ("gatelabs__lsiso_1") {
         area : 47.546;
-        cell_leakage_power : 0.014526;
+        cell_leakage_power : 0.014525;
         leakage_power () {
             value : 0.013239;
             when : "!A&!SLEEP";
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v20") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0042994;
-            rise_capacitance : 0.0042986;
-            fall_capacitance : 0.0043002;
+            capacitance : 0.0043424;
+            rise_capacitance : 0.0043424;
+            fall_capacitance : 0.0043424;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v20") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0020526;
-            rise_capacitance : 0.0020472;
-            fall_capacitance : 0.0020580;
+            capacitance : 0.0021649;
+            rise_capacitance : 0.0021598;
+            fall_capacitance : 0.0021700;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.034405;
+            max_capacitance : 0.032092;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17294, 0.20123, 0.27420, 0.46347, 0.96025, 2.2808, 5.8040", \
-                        "0.18016, 0.20837, 0.28136, 0.47069, 0.96751, 2.2880, 5.8113", \
-                        "0.19712, 0.22527, 0.29805, 0.48733, 0.98434, 2.3050, 5.8283", \
-                        "0.23718, 0.26507, 0.33735, 0.52637, 1.0239, 2.3453, 5.8689", \
-                        "0.33292, 0.36061, 0.43247, 0.62124, 1.1192, 2.4415, 5.9659", \
-                        "0.54759, 0.57505, 0.64636, 0.83459, 1.3323, 2.6554, 6.1809", \
-                        "1.0172, 1.0449, 1.1159, 1.3033, 1.8002, 3.1234, 6.6499");
+                    values ("0.18740, 0.21610, 0.29098, 0.48620, 0.99954, 2.3656, 6.0112", \
+                        "0.19476, 0.22345, 0.29838, 0.49372, 1.0071, 2.3731, 6.0186", \
+                        "0.21172, 0.24031, 0.31516, 0.51063, 1.0243, 2.3904, 6.0359", \
+                        "0.25145, 0.27979, 0.35424, 0.54973, 1.0641, 2.4308, 6.0766", \
+                        "0.34694, 0.37506, 0.44915, 0.64447, 1.1594, 2.5271, 6.1736", \
+                        "0.56101, 0.58895, 0.66265, 0.85747, 1.3723, 2.7408, 6.3883", \
+                        "1.0179, 1.0458, 1.1191, 1.3134, 1.8276, 3.1964, 6.8448");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.72212, 0.73327, 0.75660, 0.80173, 0.89034, 1.0878, 1.5932", \
-                        "0.72516, 0.73628, 0.75966, 0.80484, 0.89344, 1.0908, 1.5963", \
-                        "0.73713, 0.74821, 0.77155, 0.81673, 0.90532, 1.1027, 1.6082", \
-                        "0.77484, 0.78590, 0.80915, 0.85426, 0.94295, 1.1404, 1.6458", \
-                        "0.87496, 0.88605, 0.90930, 0.95424, 1.0427, 1.2400, 1.7454", \
-                        "1.1160, 1.1271, 1.1503, 1.1953, 1.2838, 1.4809, 1.9862", \
-                        "1.6804, 1.6914, 1.7147, 1.7597, 1.8482, 2.0455, 2.5506");
+                    values ("0.69329, 0.70408, 0.72715, 0.77336, 0.86681, 1.0801, 1.6311", \
+                        "0.69659, 0.70724, 0.73042, 0.77659, 0.87013, 1.0834, 1.6344", \
+                        "0.70890, 0.71954, 0.74268, 0.78887, 0.88237, 1.0957, 1.6467", \
+                        "0.74668, 0.75737, 0.78040, 0.82656, 0.92009, 1.1335, 1.6845", \
+                        "0.84657, 0.85723, 0.88023, 0.92627, 1.0196, 1.2329, 1.7839", \
+                        "1.0870, 1.0976, 1.1207, 1.1667, 1.2600, 1.4731, 2.0240", \
+                        "1.6498, 1.6605, 1.6835, 1.7295, 1.8230, 2.0362, 2.5869");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10826, 0.14158, 0.23190, 0.47450, 1.1239, 2.8595, 7.4940", \
-                        "0.10814, 0.14172, 0.23169, 0.47450, 1.1239, 2.8595, 7.4940", \
-                        "0.10814, 0.14172, 0.23174, 0.47451, 1.1239, 2.8594, 7.4940", \
-                        "0.10818, 0.14165, 0.23190, 0.47444, 1.1239, 2.8594, 7.4939", \
-                        "0.10816, 0.14162, 0.23204, 0.47452, 1.1240, 2.8595, 7.4940", \
-                        "0.10979, 0.14267, 0.23242, 0.47459, 1.1240, 2.8595, 7.4940", \
-                        "0.11634, 0.14691, 0.23415, 0.47504, 1.1241, 2.8595, 7.4940");
+                    values ("0.12530, 0.16026, 0.25482, 0.50716, 1.1798, 2.9775, 7.7782", \
+                        "0.12512, 0.16024, 0.25484, 0.50717, 1.1798, 2.9775, 7.7782", \
+                        "0.12522, 0.16032, 0.25487, 0.50724, 1.1799, 2.9775, 7.7782", \
+                        "0.12519, 0.16041, 0.25477, 0.50711, 1.1799, 2.9776, 7.7782", \
+                        "0.12524, 0.16043, 0.25477, 0.50724, 1.1799, 2.9776, 7.7782", \
+                        "0.12665, 0.16135, 0.25528, 0.50726, 1.1800, 2.9776, 7.7782", \
+                        "0.13100, 0.16421, 0.25633, 0.50798, 1.1800, 2.9776, 7.7783");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050706, 0.056976, 0.071884, 0.10652, 0.19172, 0.42507, 1.0806", \
-                        "0.050806, 0.057044, 0.071902, 0.10654, 0.19173, 0.42508, 1.0806", \
-                        "0.050874, 0.057109, 0.071977, 0.10659, 0.19177, 0.42496, 1.0806", \
-                        "0.050815, 0.056965, 0.072046, 0.10661, 0.19179, 0.42497, 1.0804", \
-                        "0.050714, 0.057143, 0.072019, 0.10663, 0.19174, 0.42498, 1.0806", \
-                        "0.050850, 0.057039, 0.071993, 0.10666, 0.19181, 0.42497, 1.0806", \
-                        "0.050861, 0.057209, 0.071895, 0.10666, 0.19178, 0.42497, 1.0806");
+                    values ("0.054817, 0.061285, 0.076981, 0.11454, 0.20930, 0.47025, 1.1982", \
+                        "0.054917, 0.061367, 0.076920, 0.11456, 0.20935, 0.47023, 1.1982", \
+                        "0.055003, 0.061147, 0.076939, 0.11464, 0.20937, 0.47020, 1.1982", \
+                        "0.054904, 0.061386, 0.077008, 0.11460, 0.20933, 0.47030, 1.1977", \
+                        "0.054952, 0.061400, 0.076999, 0.11462, 0.20934, 0.47026, 1.1979", \
+                        "0.054890, 0.061399, 0.077046, 0.11468, 0.20937, 0.47028, 1.1981", \
+                        "0.054847, 0.061351, 0.077100, 0.11468, 0.20935, 0.47030, 1.1981");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022659, 0.023809, 0.026774, 0.034572, 0.055017, 0.10779, 0.23092", \
-                        "0.022603, 0.023749, 0.026724, 0.034520, 0.054986, 0.10774, 0.23089", \
-                        "0.022583, 0.023716, 0.026689, 0.034485, 0.054960, 0.10772, 0.23093", \
-                        "0.022749, 0.023864, 0.026827, 0.034612, 0.055109, 0.10793, 0.23128", \
-                        "0.024098, 0.025210, 0.028153, 0.035916, 0.056446, 0.10937, 0.23300", \
-                        "0.028671, 0.029770, 0.032679, 0.040417, 0.060928, 0.11404, 0.23836", \
-                        "0.039698, 0.040779, 0.043660, 0.051345, 0.071828, 0.12524, 0.25122");
+                    values ("0.020440, 0.021573, 0.024528, 0.032276, 0.052686, 0.10476, 0.22323", \
+                        "0.020371, 0.021503, 0.024467, 0.032217, 0.052624, 0.10471, 0.22321", \
+                        "0.020333, 0.021461, 0.024428, 0.032177, 0.052603, 0.10470, 0.22326", \
+                        "0.020532, 0.021651, 0.024594, 0.032341, 0.052791, 0.10495, 0.22366", \
+                        "0.021803, 0.022909, 0.025841, 0.033583, 0.054062, 0.10635, 0.22536", \
+                        "0.025862, 0.026957, 0.029867, 0.037592, 0.058069, 0.11059, 0.23035", \
+                        "0.035026, 0.036107, 0.039002, 0.046687, 0.067150, 0.12009, 0.24178");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033439, 0.032481, 0.029854, 0.022523, 0.0023445, -0.051955, -0.19712", \
-                        "0.033003, 0.032044, 0.029420, 0.022077, 0.0019071, -0.052390, -0.19755", \
-                        "0.032386, 0.031435, 0.028789, 0.021429, 0.0012640, -0.053020, -0.19818", \
-                        "0.031777, 0.030811, 0.028170, 0.020820, 0.00062984, -0.053666, -0.19881", \
-                        "0.031308, 0.030352, 0.027710, 0.020333, 0.00015216, -0.054144, -0.19928", \
-                        "0.030954, 0.030003, 0.027351, 0.019975, -0.00019189, -0.054507, -0.19966", \
-                        "0.030781, 0.029818, 0.027163, 0.019783, -0.00041067, -0.054705, -0.19986");
+                    values ("0.029949, 0.028970, 0.026297, 0.018906, -0.0013046, -0.055626, -0.20078", \
+                        "0.029559, 0.028582, 0.025914, 0.018518, -0.0016933, -0.056004, -0.20116", \
+                        "0.029014, 0.028041, 0.025369, 0.017966, -0.0022491, -0.056555, -0.20170", \
+                        "0.028463, 0.027483, 0.024796, 0.017387, -0.0028269, -0.057133, -0.20228", \
+                        "0.028026, 0.027047, 0.024359, 0.016941, -0.0032746, -0.057588, -0.20273", \
+                        "0.027711, 0.026731, 0.024037, 0.016610, -0.0036026, -0.057911, -0.20306", \
+                        "0.027597, 0.026614, 0.023918, 0.016494, -0.0037282, -0.058030, -0.20318");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17294, 0.20123, 0.27420, 0.46347, 0.96025, 2.2808, 5.8040", \
-                        "0.18016, 0.20837, 0.28136, 0.47069, 0.96751, 2.2880, 5.8113", \
-                        "0.19712, 0.22527, 0.29805, 0.48733, 0.98434, 2.3050, 5.8283", \
-                        "0.23718, 0.26507, 0.33735, 0.52637, 1.0239, 2.3453, 5.8689", \
-                        "0.33292, 0.36061, 0.43247, 0.62124, 1.1192, 2.4415, 5.9659", \
-                        "0.54759, 0.57505, 0.64636, 0.83459, 1.3323, 2.6554, 6.1809", \
-                        "1.0172, 1.0449, 1.1159, 1.3033, 1.8002, 3.1234, 6.6499");
+                    values ("0.18740, 0.21610, 0.29098, 0.48620, 0.99954, 2.3656, 6.0112", \
+                        "0.19476, 0.22345, 0.29838, 0.49372, 1.0071, 2.3731, 6.0186", \
+                        "0.21172, 0.24031, 0.31516, 0.51063, 1.0243, 2.3904, 6.0359", \
+                        "0.25145, 0.27979, 0.35424, 0.54973, 1.0641, 2.4308, 6.0766", \
+                        "0.34694, 0.37506, 0.44915, 0.64447, 1.1594, 2.5271, 6.1736", \
+                        "0.56101, 0.58895, 0.66265, 0.85747, 1.3723, 2.7408, 6.3883", \
+                        "1.0179, 1.0458, 1.1191, 1.3134, 1.8276, 3.1964, 6.8448");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.72212, 0.73327, 0.75660, 0.80173, 0.89034, 1.0878, 1.5932", \
-                        "0.72516, 0.73628, 0.75966, 0.80484, 0.89344, 1.0908, 1.5963", \
-                        "0.73713, 0.74821, 0.77155, 0.81673, 0.90532, 1.1027, 1.6082", \
-                        "0.77484, 0.78590, 0.80915, 0.85426, 0.94295, 1.1404, 1.6458", \
-                        "0.87496, 0.88605, 0.90930, 0.95424, 1.0427, 1.2400, 1.7454", \
-                        "1.1160, 1.1271, 1.1503, 1.1953, 1.2838, 1.4809, 1.9862", \
-                        "1.6804, 1.6914, 1.7147, 1.7597, 1.8482, 2.0455, 2.5506");
+                    values ("0.69329, 0.70408, 0.72715, 0.77336, 0.86681, 1.0801, 1.6311", \
+                        "0.69659, 0.70724, 0.73042, 0.77659, 0.87013, 1.0834, 1.6344", \
+                        "0.70890, 0.71954, 0.74268, 0.78887, 0.88237, 1.0957, 1.6467", \
+                        "0.74668, 0.75737, 0.78040, 0.82656, 0.92009, 1.1335, 1.6845", \
+                        "0.84657, 0.85723, 0.88023, 0.92627, 1.0196, 1.2329, 1.7839", \
+                        "1.0870, 1.0976, 1.1207, 1.1667, 1.2600, 1.4731, 2.0240", \
+                        "1.6498, 1.6605, 1.6835, 1.7295, 1.8230, 2.0362, 2.5869");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10826, 0.14158, 0.23190, 0.47450, 1.1239, 2.8595, 7.4940", \
-                        "0.10814, 0.14172, 0.23169, 0.47450, 1.1239, 2.8595, 7.4940", \
-                        "0.10814, 0.14172, 0.23174, 0.47451, 1.1239, 2.8594, 7.4940", \
-                        "0.10818, 0.14165, 0.23190, 0.47444, 1.1239, 2.8594, 7.4939", \
-                        "0.10816, 0.14162, 0.23204, 0.47452, 1.1240, 2.8595, 7.4940", \
-                        "0.10979, 0.14267, 0.23242, 0.47459, 1.1240, 2.8595, 7.4940", \
-                        "0.11634, 0.14691, 0.23415, 0.47504, 1.1241, 2.8595, 7.4940");
+                    values ("0.12530, 0.16026, 0.25482, 0.50716, 1.1798, 2.9775, 7.7782", \
+                        "0.12512, 0.16024, 0.25484, 0.50717, 1.1798, 2.9775, 7.7782", \
+                        "0.12522, 0.16032, 0.25487, 0.50724, 1.1799, 2.9775, 7.7782", \
+                        "0.12519, 0.16041, 0.25477, 0.50711, 1.1799, 2.9776, 7.7782", \
+                        "0.12524, 0.16043, 0.25477, 0.50724, 1.1799, 2.9776, 7.7782", \
+                        "0.12665, 0.16135, 0.25528, 0.50726, 1.1800, 2.9776, 7.7782", \
+                        "0.13100, 0.16421, 0.25633, 0.50798, 1.1800, 2.9776, 7.7783");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050706, 0.056976, 0.071884, 0.10652, 0.19172, 0.42507, 1.0806", \
-                        "0.050806, 0.057044, 0.071902, 0.10654, 0.19173, 0.42508, 1.0806", \
-                        "0.050874, 0.057109, 0.071977, 0.10659, 0.19177, 0.42496, 1.0806", \
-                        "0.050815, 0.056965, 0.072046, 0.10661, 0.19179, 0.42497, 1.0804", \
-                        "0.050714, 0.057143, 0.072019, 0.10663, 0.19174, 0.42498, 1.0806", \
-                        "0.050850, 0.057039, 0.071993, 0.10666, 0.19181, 0.42497, 1.0806", \
-                        "0.050861, 0.057209, 0.071895, 0.10666, 0.19178, 0.42497, 1.0806");
+                    values ("0.054817, 0.061285, 0.076981, 0.11454, 0.20930, 0.47025, 1.1982", \
+                        "0.054917, 0.061367, 0.076920, 0.11456, 0.20935, 0.47023, 1.1982", \
+                        "0.055003, 0.061147, 0.076939, 0.11464, 0.20937, 0.47020, 1.1982", \
+                        "0.054904, 0.061386, 0.077008, 0.11460, 0.20933, 0.47030, 1.1977", \
+                        "0.054952, 0.061400, 0.076999, 0.11462, 0.20934, 0.47026, 1.1979", \
+                        "0.054890, 0.061399, 0.077046, 0.11468, 0.20937, 0.47028, 1.1981", \
+                        "0.054847, 0.061351, 0.077100, 0.11468, 0.20935, 0.47030, 1.1981");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12848, 0.15541, 0.22615, 0.41238, 0.90712, 2.2266, 5.7495", \
-                        "0.13285, 0.16004, 0.23128, 0.41839, 0.91381, 2.2337, 5.7567", \
-                        "0.14702, 0.17399, 0.24520, 0.43300, 0.92944, 2.2500, 5.7733", \
-                        "0.18226, 0.20886, 0.27956, 0.46711, 0.96432, 2.2860, 5.8100", \
-                        "0.25964, 0.28619, 0.35647, 0.54328, 1.0402, 2.3627, 5.8878", \
-                        "0.41586, 0.44985, 0.52966, 0.71741, 1.2137, 2.5362, 6.0623", \
-                        "0.71015, 0.76153, 0.87465, 1.1085, 1.6148, 2.9373, 6.4638");
+                    values ("0.14520, 0.17335, 0.24680, 0.43977, 0.95185, 2.3173, 5.9627", \
+                        "0.14953, 0.17791, 0.25198, 0.44583, 0.95852, 2.3243, 5.9698", \
+                        "0.16328, 0.19149, 0.26575, 0.46041, 0.97413, 2.3406, 5.9864", \
+                        "0.19812, 0.22599, 0.29973, 0.49433, 1.0090, 2.3765, 6.0229", \
+                        "0.27526, 0.30290, 0.37609, 0.56995, 1.0845, 2.4531, 6.1006", \
+                        "0.43529, 0.46915, 0.54960, 0.74333, 1.2572, 2.6259, 6.2745", \
+                        "0.73843, 0.78813, 0.89987, 1.1356, 1.6569, 3.0256, 6.6748");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022669, 0.026889, 0.037597, 0.064937, 0.13635, 0.32577, 0.83073", \
-                        "0.028461, 0.032634, 0.043313, 0.070645, 0.14205, 0.33146, 0.83644", \
-                        "0.042210, 0.046316, 0.056776, 0.084036, 0.15544, 0.34484, 0.84976", \
-                        "0.066185, 0.072645, 0.086835, 0.11531, 0.18659, 0.37594, 0.88083", \
-                        "0.10249, 0.11298, 0.13585, 0.18000, 0.25889, 0.44791, 0.95264", \
-                        "0.15395, 0.17144, 0.20929, 0.28149, 0.40576, 0.61470, 1.1185", \
-                        "0.21501, 0.24524, 0.31004, 0.43154, 0.63560, 0.96138, 1.5030");
+                    values ("0.026426, 0.031049, 0.042813, 0.072846, 0.15130, 0.35913, 0.91233", \
+                        "0.032141, 0.036743, 0.048505, 0.078569, 0.15705, 0.36489, 0.91809", \
+                        "0.045934, 0.050338, 0.061931, 0.091977, 0.17051, 0.37835, 0.93148", \
+                        "0.071989, 0.078497, 0.092878, 0.12320, 0.20163, 0.40943, 0.96250", \
+                        "0.11192, 0.12228, 0.14524, 0.19026, 0.27353, 0.48105, 1.0340", \
+                        "0.16927, 0.18633, 0.22384, 0.29685, 0.42464, 0.64652, 1.1988", \
+                        "0.23958, 0.26876, 0.33239, 0.45425, 0.66282, 1.0002, 1.5800");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10451, 0.13894, 0.23020, 0.47377, 1.1239, 2.8594, 7.4940", \
-                        "0.10463, 0.13891, 0.23022, 0.47380, 1.1239, 2.8595, 7.4940", \
-                        "0.10466, 0.13893, 0.23039, 0.47382, 1.1239, 2.8595, 7.4939", \
-                        "0.10473, 0.13894, 0.23041, 0.47392, 1.1239, 2.8595, 7.4940", \
-                        "0.10895, 0.14129, 0.23052, 0.47386, 1.1239, 2.8595, 7.4940", \
-                        "0.14171, 0.17233, 0.25097, 0.47759, 1.1240, 2.8595, 7.4940", \
-                        "0.22040, 0.25574, 0.34066, 0.54278, 1.1353, 2.8595, 7.4941");
+                    values ("0.12421, 0.15967, 0.25443, 0.50663, 1.1798, 2.9775, 7.7782", \
+                        "0.12419, 0.15981, 0.25434, 0.50665, 1.1798, 2.9776, 7.7782", \
+                        "0.12415, 0.15985, 0.25450, 0.50666, 1.1799, 2.9775, 7.7782", \
+                        "0.12399, 0.15974, 0.25445, 0.50665, 1.1798, 2.9776, 7.7782", \
+                        "0.12712, 0.16090, 0.25438, 0.50653, 1.1798, 2.9775, 7.7782", \
+                        "0.16013, 0.19019, 0.27239, 0.50919, 1.1799, 2.9776, 7.7782", \
+                        "0.24149, 0.27611, 0.36128, 0.57022, 1.1891, 2.9775, 7.7781");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018174, 0.023103, 0.036082, 0.070745, 0.16359, 0.41203, 1.0757", \
-                        "0.017839, 0.022847, 0.035990, 0.070716, 0.16358, 0.41205, 1.0759", \
-                        "0.020363, 0.024476, 0.036299, 0.070637, 0.16360, 0.41212, 1.0760", \
-                        "0.031972, 0.036380, 0.046280, 0.074330, 0.16357, 0.41211, 1.0758", \
-                        "0.053503, 0.060276, 0.075077, 0.10391, 0.17510, 0.41207, 1.0758", \
-                        "0.094634, 0.10551, 0.12816, 0.17098, 0.24711, 0.43593, 1.0759", \
-                        "0.17455, 0.19186, 0.22866, 0.29435, 0.40753, 0.60074, 1.1177");
+                    values ("0.022708, 0.028238, 0.042934, 0.082027, 0.18620, 0.46332, 1.2012", \
+                        "0.022420, 0.028023, 0.042883, 0.082067, 0.18627, 0.46332, 1.2011", \
+                        "0.024250, 0.029111, 0.042966, 0.082098, 0.18632, 0.46339, 1.2012", \
+                        "0.036418, 0.040965, 0.051748, 0.084647, 0.18634, 0.46339, 1.2014", \
+                        "0.060522, 0.067306, 0.082194, 0.11257, 0.19519, 0.46338, 1.2015", \
+                        "0.10575, 0.11623, 0.13864, 0.18277, 0.26364, 0.48210, 1.2014", \
+                        "0.19251, 0.20944, 0.24431, 0.31080, 0.42843, 0.63671, 1.2329");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0079683, 0.0090780, 0.011982, 0.019664, 0.040038, 0.092818, 0.21631", \
-                        "0.0078427, 0.0089606, 0.011897, 0.019608, 0.040014, 0.092817, 0.21634", \
-                        "0.0077247, 0.0088348, 0.011777, 0.019519, 0.039948, 0.092788, 0.21636", \
-                        "0.0076423, 0.0087442, 0.011657, 0.019379, 0.039866, 0.092802, 0.21656", \
-                        "0.0075841, 0.0086751, 0.011569, 0.019266, 0.039737, 0.092793, 0.21699", \
-                        "0.0075494, 0.0086308, 0.011512, 0.019190, 0.039622, 0.092845, 0.21798", \
-                        "0.0075096, 0.0085902, 0.011469, 0.019130, 0.039547, 0.093064, 0.22016");
+                    values ("0.0089704, 0.010076, 0.012980, 0.020644, 0.041004, 0.093155, 0.21200", \
+                        "0.0088481, 0.0099634, 0.012895, 0.020594, 0.040981, 0.093153, 0.21203", \
+                        "0.0087238, 0.0098335, 0.012771, 0.020505, 0.040934, 0.093151, 0.21211", \
+                        "0.0086310, 0.0097281, 0.012645, 0.020378, 0.040848, 0.093155, 0.21230", \
+                        "0.0085676, 0.0096574, 0.012553, 0.020254, 0.040723, 0.093185, 0.21279", \
+                        "0.0085273, 0.0096090, 0.012493, 0.020171, 0.040604, 0.093306, 0.21396", \
+                        "0.0084915, 0.0095694, 0.012448, 0.020109, 0.040525, 0.093637, 0.21651");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00057049, -0.00048995, -0.0033437, -0.010963, -0.031314, -0.085644, -0.23076", \
-                        "0.00051471, -0.00055850, -0.0033958, -0.011010, -0.031354, -0.085659, -0.23081", \
-                        "0.00043849, -0.00061359, -0.0034549, -0.011058, -0.031394, -0.085701, -0.23084", \
-                        "0.00032882, -0.00071711, -0.0035307, -0.011111, -0.031432, -0.085767, -0.23088", \
-                        "0.00019359, -0.00084552, -0.0036429, -0.011188, -0.031473, -0.085774, -0.23087", \
-                        "0.000086938, -0.00096077, -0.0037625, -0.011294, -0.031539, -0.085809, -0.23090", \
-                        "0.000059878, -0.00099962, -0.0038288, -0.011388, -0.031632, -0.085866, -0.23092");
+                    values ("0.00054659, -0.00052060, -0.0033718, -0.010989, -0.031333, -0.085668, -0.23079", \
+                        "0.00049333, -0.00057120, -0.0034187, -0.011032, -0.031375, -0.085709, -0.23083", \
+                        "0.00041825, -0.00063894, -0.0034760, -0.011079, -0.031416, -0.085747, -0.23087", \
+                        "0.00030886, -0.00073605, -0.0035523, -0.011133, -0.031452, -0.085774, -0.23089", \
+                        "0.00017744, -0.00086348, -0.0036630, -0.011210, -0.031494, -0.085801, -0.23091", \
+                        "0.000066595, -0.00098044, -0.0037833, -0.011315, -0.031564, -0.085835, -0.23092", \
+                        "0.000033403, -0.0010260, -0.0038543, -0.011413, -0.031657, -0.085890, -0.23095");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12848, 0.15541, 0.22615, 0.41238, 0.90712, 2.2266, 5.7495", \
-                        "0.13285, 0.16004, 0.23128, 0.41839, 0.91381, 2.2337, 5.7567", \
-                        "0.14702, 0.17399, 0.24520, 0.43300, 0.92944, 2.2500, 5.7733", \
-                        "0.18226, 0.20886, 0.27956, 0.46711, 0.96432, 2.2860, 5.8100", \
-                        "0.25964, 0.28619, 0.35647, 0.54328, 1.0402, 2.3627, 5.8878", \
-                        "0.41586, 0.44985, 0.52966, 0.71741, 1.2137, 2.5362, 6.0623", \
-                        "0.71015, 0.76153, 0.87465, 1.1085, 1.6148, 2.9373, 6.4638");
+                    values ("0.14520, 0.17335, 0.24680, 0.43977, 0.95185, 2.3173, 5.9627", \
+                        "0.14953, 0.17791, 0.25198, 0.44583, 0.95852, 2.3243, 5.9698", \
+                        "0.16328, 0.19149, 0.26575, 0.46041, 0.97413, 2.3406, 5.9864", \
+                        "0.19812, 0.22599, 0.29973, 0.49433, 1.0090, 2.3765, 6.0229", \
+                        "0.27526, 0.30290, 0.37609, 0.56995, 1.0845, 2.4531, 6.1006", \
+                        "0.43529, 0.46915, 0.54960, 0.74333, 1.2572, 2.6259, 6.2745", \
+                        "0.73843, 0.78813, 0.89987, 1.1356, 1.6569, 3.0256, 6.6748");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022669, 0.026889, 0.037597, 0.064937, 0.13635, 0.32577, 0.83073", \
-                        "0.028461, 0.032634, 0.043313, 0.070645, 0.14205, 0.33146, 0.83644", \
-                        "0.042210, 0.046316, 0.056776, 0.084036, 0.15544, 0.34484, 0.84976", \
-                        "0.066185, 0.072645, 0.086835, 0.11531, 0.18659, 0.37594, 0.88083", \
-                        "0.10249, 0.11298, 0.13585, 0.18000, 0.25889, 0.44791, 0.95264", \
-                        "0.15395, 0.17144, 0.20929, 0.28149, 0.40576, 0.61470, 1.1185", \
-                        "0.21501, 0.24524, 0.31004, 0.43154, 0.63560, 0.96138, 1.5030");
+                    values ("0.026426, 0.031049, 0.042813, 0.072846, 0.15130, 0.35913, 0.91233", \
+                        "0.032141, 0.036743, 0.048505, 0.078569, 0.15705, 0.36489, 0.91809", \
+                        "0.045934, 0.050338, 0.061931, 0.091977, 0.17051, 0.37835, 0.93148", \
+                        "0.071989, 0.078497, 0.092878, 0.12320, 0.20163, 0.40943, 0.96250", \
+                        "0.11192, 0.12228, 0.14524, 0.19026, 0.27353, 0.48105, 1.0340", \
+                        "0.16927, 0.18633, 0.22384, 0.29685, 0.42464, 0.64652, 1.1988", \
+                        "0.23958, 0.26876, 0.33239, 0.45425, 0.66282, 1.0002, 1.5800");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10451, 0.13894, 0.23020, 0.47377, 1.1239, 2.8594, 7.4940", \
-                        "0.10463, 0.13891, 0.23022, 0.47380, 1.1239, 2.8595, 7.4940", \
-                        "0.10466, 0.13893, 0.23039, 0.47382, 1.1239, 2.8595, 7.4939", \
-                        "0.10473, 0.13894, 0.23041, 0.47392, 1.1239, 2.8595, 7.4940", \
-                        "0.10895, 0.14129, 0.23052, 0.47386, 1.1239, 2.8595, 7.4940", \
-                        "0.14171, 0.17233, 0.25097, 0.47759, 1.1240, 2.8595, 7.4940", \
-                        "0.22040, 0.25574, 0.34066, 0.54278, 1.1353, 2.8595, 7.4941");
+                    values ("0.12421, 0.15967, 0.25443, 0.50663, 1.1798, 2.9775, 7.7782", \
+                        "0.12419, 0.15981, 0.25434, 0.50665, 1.1798, 2.9776, 7.7782", \
+                        "0.12415, 0.15985, 0.25450, 0.50666, 1.1799, 2.9775, 7.7782", \
+                        "0.12399, 0.15974, 0.25445, 0.50665, 1.1798, 2.9776, 7.7782", \
+                        "0.12712, 0.16090, 0.25438, 0.50653, 1.1798, 2.9775, 7.7782", \
+                        "0.16013, 0.19019, 0.27239, 0.50919, 1.1799, 2.9776, 7.7782", \
+                        "0.24149, 0.27611, 0.36128, 0.57022, 1.1891, 2.9775, 7.7781");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018174, 0.023103, 0.036082, 0.070745, 0.16359, 0.41203, 1.0757", \
-                        "0.017839, 0.022847, 0.035990, 0.070716, 0.16358, 0.41205, 1.0759", \
-                        "0.020363, 0.024476, 0.036299, 0.070637, 0.16360, 0.41212, 1.0760", \
-                        "0.031972, 0.036380, 0.046280, 0.074330, 0.16357, 0.41211, 1.0758", \
-                        "0.053503, 0.060276, 0.075077, 0.10391, 0.17510, 0.41207, 1.0758", \
-                        "0.094634, 0.10551, 0.12816, 0.17098, 0.24711, 0.43593, 1.0759", \
-                        "0.17455, 0.19186, 0.22866, 0.29435, 0.40753, 0.60074, 1.1177");
+                    values ("0.022708, 0.028238, 0.042934, 0.082027, 0.18620, 0.46332, 1.2012", \
+                        "0.022420, 0.028023, 0.042883, 0.082067, 0.18627, 0.46332, 1.2011", \
+                        "0.024250, 0.029111, 0.042966, 0.082098, 0.18632, 0.46339, 1.2012", \
+                        "0.036418, 0.040965, 0.051748, 0.084647, 0.18634, 0.46339, 1.2014", \
+                        "0.060522, 0.067306, 0.082194, 0.11257, 0.19519, 0.46338, 1.2015", \
+                        "0.10575, 0.11623, 0.13864, 0.18277, 0.26364, 0.48210, 1.2014", \
+                        "0.19251, 0.20944, 0.24431, 0.31080, 0.42843, 0.63671, 1.2329");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v40") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0044171;
-            rise_capacitance : 0.0044154;
-            fall_capacitance : 0.0044189;
+            capacitance : 0.0044579;
+            rise_capacitance : 0.0044575;
+            fall_capacitance : 0.0044584;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v40") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0020540;
-            rise_capacitance : 0.0020499;
-            fall_capacitance : 0.0020580;
+            capacitance : 0.0021649;
+            rise_capacitance : 0.0021598;
+            fall_capacitance : 0.0021700;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.034412;
+            max_capacitance : 0.032097;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14649, 0.17463, 0.24724, 0.43547, 0.93122, 2.2512, 5.7742", \
-                        "0.15284, 0.18096, 0.25352, 0.44185, 0.93773, 2.2577, 5.7807", \
-                        "0.16732, 0.19522, 0.26758, 0.45620, 0.95264, 2.2730, 5.7961", \
-                        "0.20112, 0.22877, 0.30092, 0.48982, 0.98719, 2.3083, 5.8318", \
-                        "0.27211, 0.29960, 0.37139, 0.56004, 1.0580, 2.3801, 5.9044", \
-                        "0.41443, 0.44195, 0.51355, 0.70166, 1.1995, 2.5225, 6.0477", \
-                        "0.71705, 0.74457, 0.81570, 1.0033, 1.5007, 2.8238, 6.3501");
+                    values ("0.16018, 0.18873, 0.26316, 0.45740, 0.96993, 2.3355, 5.9810", \
+                        "0.16660, 0.19517, 0.26966, 0.46407, 0.97664, 2.3422, 5.9876", \
+                        "0.18100, 0.20942, 0.28392, 0.47881, 0.99192, 2.3577, 6.0031", \
+                        "0.21463, 0.24289, 0.31732, 0.51275, 1.0269, 2.3934, 6.0391", \
+                        "0.28633, 0.31440, 0.38850, 0.58382, 1.0987, 2.4662, 6.1126", \
+                        "0.42928, 0.45734, 0.53127, 0.72618, 1.2410, 2.6094, 6.2567", \
+                        "0.72503, 0.75296, 0.82633, 1.0210, 1.5356, 2.9043, 6.5525");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.48768, 0.49882, 0.52211, 0.56712, 0.65555, 0.85296, 1.3584", \
-                        "0.48898, 0.50015, 0.52348, 0.56850, 0.65698, 0.85441, 1.3598", \
-                        "0.49989, 0.51100, 0.53434, 0.57929, 0.66781, 0.86523, 1.3707", \
-                        "0.53620, 0.54726, 0.57049, 0.61544, 0.70393, 0.90137, 1.4068", \
-                        "0.62979, 0.64088, 0.66402, 0.70894, 0.79739, 0.99476, 1.5002", \
-                        "0.85087, 0.86193, 0.88510, 0.93001, 1.0184, 1.2158, 1.7212", \
-                        "1.3011, 1.3122, 1.3353, 1.3802, 1.4687, 1.6660, 2.1713");
+                    values ("0.48315, 0.49390, 0.51700, 0.56310, 0.65648, 0.86980, 1.4208", \
+                        "0.48452, 0.49522, 0.51835, 0.56446, 0.65791, 0.87125, 1.4223", \
+                        "0.49507, 0.50579, 0.52890, 0.57498, 0.66842, 0.88181, 1.4328", \
+                        "0.53071, 0.54131, 0.56435, 0.61041, 0.70387, 0.91723, 1.4683", \
+                        "0.62341, 0.63408, 0.65701, 0.70302, 0.79639, 1.0097, 1.5608", \
+                        "0.84230, 0.85296, 0.87592, 0.92191, 1.0153, 1.2285, 1.7795", \
+                        "1.2817, 1.2923, 1.3153, 1.3613, 1.4546, 1.6679, 2.2185");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10643, 0.14024, 0.23083, 0.47400, 1.1237, 2.8592, 7.4937", \
-                        "0.10642, 0.14015, 0.23098, 0.47396, 1.1236, 2.8592, 7.4937", \
-                        "0.10640, 0.14027, 0.23103, 0.47402, 1.1237, 2.8592, 7.4937", \
-                        "0.10655, 0.14025, 0.23107, 0.47398, 1.1237, 2.8592, 7.4937", \
-                        "0.10671, 0.14052, 0.23121, 0.47411, 1.1236, 2.8592, 7.4937", \
-                        "0.10913, 0.14235, 0.23220, 0.47429, 1.1236, 2.8593, 7.4937", \
-                        "0.11474, 0.14607, 0.23387, 0.47509, 1.1242, 2.8593, 7.4938");
+                    values ("0.12390, 0.15955, 0.25431, 0.50696, 1.1796, 2.9773, 7.7780", \
+                        "0.12378, 0.15945, 0.25436, 0.50697, 1.1796, 2.9774, 7.7780", \
+                        "0.12387, 0.15932, 0.25433, 0.50697, 1.1797, 2.9773, 7.7780", \
+                        "0.12382, 0.15924, 0.25414, 0.50696, 1.1797, 2.9774, 7.7780", \
+                        "0.12423, 0.15953, 0.25441, 0.50688, 1.1797, 2.9774, 7.7780", \
+                        "0.12625, 0.16099, 0.25542, 0.50733, 1.1798, 2.9773, 7.7780", \
+                        "0.13003, 0.16360, 0.25627, 0.50818, 1.1802, 2.9775, 7.7780");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050782, 0.056926, 0.071890, 0.10654, 0.19174, 0.42497, 1.0806", \
-                        "0.050649, 0.056958, 0.071882, 0.10654, 0.19172, 0.42507, 1.0806", \
-                        "0.050708, 0.057126, 0.071943, 0.10658, 0.19175, 0.42502, 1.0806", \
-                        "0.050731, 0.057011, 0.071860, 0.10661, 0.19177, 0.42506, 1.0806", \
-                        "0.050807, 0.056966, 0.072007, 0.10662, 0.19180, 0.42502, 1.0805", \
-                        "0.050665, 0.057115, 0.071924, 0.10663, 0.19180, 0.42506, 1.0806", \
-                        "0.050718, 0.056983, 0.072007, 0.10667, 0.19177, 0.42497, 1.0806");
+                    values ("0.054959, 0.061248, 0.076925, 0.11460, 0.20935, 0.47023, 1.1982", \
+                        "0.054949, 0.061311, 0.076970, 0.11457, 0.20934, 0.47017, 1.1982", \
+                        "0.054850, 0.061324, 0.077075, 0.11460, 0.20938, 0.47013, 1.1981", \
+                        "0.054866, 0.061373, 0.077013, 0.11460, 0.20930, 0.47030, 1.1979", \
+                        "0.054866, 0.061346, 0.077025, 0.11468, 0.20935, 0.47017, 1.1982", \
+                        "0.054945, 0.061282, 0.077101, 0.11467, 0.20935, 0.47027, 1.1982", \
+                        "0.054883, 0.061307, 0.077083, 0.11466, 0.20938, 0.47023, 1.1982");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021390, 0.022541, 0.025522, 0.033264, 0.053703, 0.10647, 0.22980", \
-                        "0.021337, 0.022489, 0.025469, 0.033219, 0.053643, 0.10643, 0.22979", \
-                        "0.021321, 0.022470, 0.025441, 0.033183, 0.053663, 0.10647, 0.22988", \
-                        "0.021529, 0.022654, 0.025614, 0.033400, 0.053890, 0.10677, 0.23038", \
-                        "0.022884, 0.024001, 0.026957, 0.034719, 0.055239, 0.10825, 0.23229", \
-                        "0.026620, 0.027733, 0.030650, 0.038384, 0.058911, 0.11220, 0.23739", \
-                        "0.035925, 0.037000, 0.039892, 0.047582, 0.068077, 0.12179, 0.24961");
+                    values ("0.019282, 0.020418, 0.023359, 0.031059, 0.051438, 0.10356, 0.22227", \
+                        "0.019221, 0.020351, 0.023299, 0.031005, 0.051387, 0.10352, 0.22225", \
+                        "0.019201, 0.020328, 0.023274, 0.031000, 0.051405, 0.10356, 0.22237", \
+                        "0.019457, 0.020579, 0.023523, 0.031268, 0.051717, 0.10395, 0.22294", \
+                        "0.020765, 0.021876, 0.024810, 0.032560, 0.053039, 0.10544, 0.22491", \
+                        "0.024164, 0.025258, 0.028178, 0.035907, 0.056395, 0.10913, 0.22987", \
+                        "0.032092, 0.033177, 0.036077, 0.043772, 0.064247, 0.11756, 0.24128");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032881, 0.031922, 0.029301, 0.021958, 0.0017404, -0.052571, -0.19773", \
-                        "0.032197, 0.031244, 0.028630, 0.021269, 0.0010620, -0.053251, -0.19840", \
-                        "0.031430, 0.030492, 0.027854, 0.020493, 0.00027761, -0.054018, -0.19916", \
-                        "0.030852, 0.029887, 0.027237, 0.019879, -0.00032787, -0.054617, -0.19977", \
-                        "0.030418, 0.029456, 0.026814, 0.019435, -0.00077374, -0.055084, -0.20022", \
-                        "0.030401, 0.029430, 0.026782, 0.019393, -0.00081378, -0.055117, -0.20026", \
-                        "0.031579, 0.030608, 0.027954, 0.020559, 0.00036028, -0.053939, -0.19908");
+                    values ("0.029977, 0.029004, 0.026333, 0.018924, -0.0012981, -0.055625, -0.20077", \
+                        "0.029378, 0.028409, 0.025734, 0.018327, -0.0018954, -0.056220, -0.20136", \
+                        "0.028696, 0.027720, 0.025039, 0.017626, -0.0025977, -0.056915, -0.20205", \
+                        "0.028118, 0.027138, 0.024453, 0.017034, -0.0031904, -0.057504, -0.20264", \
+                        "0.027700, 0.026723, 0.024029, 0.016611, -0.0036194, -0.057937, -0.20307", \
+                        "0.027743, 0.026767, 0.024071, 0.016641, -0.0035955, -0.057908, -0.20305", \
+                        "0.028740, 0.027757, 0.025060, 0.017624, -0.0026047, -0.056911, -0.20205");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14649, 0.17463, 0.24724, 0.43547, 0.93122, 2.2512, 5.7742", \
-                        "0.15284, 0.18096, 0.25352, 0.44185, 0.93773, 2.2577, 5.7807", \
-                        "0.16732, 0.19522, 0.26758, 0.45620, 0.95264, 2.2730, 5.7961", \
-                        "0.20112, 0.22877, 0.30092, 0.48982, 0.98719, 2.3083, 5.8318", \
-                        "0.27211, 0.29960, 0.37139, 0.56004, 1.0580, 2.3801, 5.9044", \
-                        "0.41443, 0.44195, 0.51355, 0.70166, 1.1995, 2.5225, 6.0477", \
-                        "0.71705, 0.74457, 0.81570, 1.0033, 1.5007, 2.8238, 6.3501");
+                    values ("0.16018, 0.18873, 0.26316, 0.45740, 0.96993, 2.3355, 5.9810", \
+                        "0.16660, 0.19517, 0.26966, 0.46407, 0.97664, 2.3422, 5.9876", \
+                        "0.18100, 0.20942, 0.28392, 0.47881, 0.99192, 2.3577, 6.0031", \
+                        "0.21463, 0.24289, 0.31732, 0.51275, 1.0269, 2.3934, 6.0391", \
+                        "0.28633, 0.31440, 0.38850, 0.58382, 1.0987, 2.4662, 6.1126", \
+                        "0.42928, 0.45734, 0.53127, 0.72618, 1.2410, 2.6094, 6.2567", \
+                        "0.72503, 0.75296, 0.82633, 1.0210, 1.5356, 2.9043, 6.5525");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.48768, 0.49882, 0.52211, 0.56712, 0.65555, 0.85296, 1.3584", \
-                        "0.48898, 0.50015, 0.52348, 0.56850, 0.65698, 0.85441, 1.3598", \
-                        "0.49989, 0.51100, 0.53434, 0.57929, 0.66781, 0.86523, 1.3707", \
-                        "0.53620, 0.54726, 0.57049, 0.61544, 0.70393, 0.90137, 1.4068", \
-                        "0.62979, 0.64088, 0.66402, 0.70894, 0.79739, 0.99476, 1.5002", \
-                        "0.85087, 0.86193, 0.88510, 0.93001, 1.0184, 1.2158, 1.7212", \
-                        "1.3011, 1.3122, 1.3353, 1.3802, 1.4687, 1.6660, 2.1713");
+                    values ("0.48315, 0.49390, 0.51700, 0.56310, 0.65648, 0.86980, 1.4208", \
+                        "0.48452, 0.49522, 0.51835, 0.56446, 0.65791, 0.87125, 1.4223", \
+                        "0.49507, 0.50579, 0.52890, 0.57498, 0.66842, 0.88181, 1.4328", \
+                        "0.53071, 0.54131, 0.56435, 0.61041, 0.70387, 0.91723, 1.4683", \
+                        "0.62341, 0.63408, 0.65701, 0.70302, 0.79639, 1.0097, 1.5608", \
+                        "0.84230, 0.85296, 0.87592, 0.92191, 1.0153, 1.2285, 1.7795", \
+                        "1.2817, 1.2923, 1.3153, 1.3613, 1.4546, 1.6679, 2.2185");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10643, 0.14024, 0.23083, 0.47400, 1.1237, 2.8592, 7.4937", \
-                        "0.10642, 0.14015, 0.23098, 0.47396, 1.1236, 2.8592, 7.4937", \
-                        "0.10640, 0.14027, 0.23103, 0.47402, 1.1237, 2.8592, 7.4937", \
-                        "0.10655, 0.14025, 0.23107, 0.47398, 1.1237, 2.8592, 7.4937", \
-                        "0.10671, 0.14052, 0.23121, 0.47411, 1.1236, 2.8592, 7.4937", \
-                        "0.10913, 0.14235, 0.23220, 0.47429, 1.1236, 2.8593, 7.4937", \
-                        "0.11474, 0.14607, 0.23387, 0.47509, 1.1242, 2.8593, 7.4938");
+                    values ("0.12390, 0.15955, 0.25431, 0.50696, 1.1796, 2.9773, 7.7780", \
+                        "0.12378, 0.15945, 0.25436, 0.50697, 1.1796, 2.9774, 7.7780", \
+                        "0.12387, 0.15932, 0.25433, 0.50697, 1.1797, 2.9773, 7.7780", \
+                        "0.12382, 0.15924, 0.25414, 0.50696, 1.1797, 2.9774, 7.7780", \
+                        "0.12423, 0.15953, 0.25441, 0.50688, 1.1797, 2.9774, 7.7780", \
+                        "0.12625, 0.16099, 0.25542, 0.50733, 1.1798, 2.9773, 7.7780", \
+                        "0.13003, 0.16360, 0.25627, 0.50818, 1.1802, 2.9775, 7.7780");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050782, 0.056926, 0.071890, 0.10654, 0.19174, 0.42497, 1.0806", \
-                        "0.050649, 0.056958, 0.071882, 0.10654, 0.19172, 0.42507, 1.0806", \
-                        "0.050708, 0.057126, 0.071943, 0.10658, 0.19175, 0.42502, 1.0806", \
-                        "0.050731, 0.057011, 0.071860, 0.10661, 0.19177, 0.42506, 1.0806", \
-                        "0.050807, 0.056966, 0.072007, 0.10662, 0.19180, 0.42502, 1.0805", \
-                        "0.050665, 0.057115, 0.071924, 0.10663, 0.19180, 0.42506, 1.0806", \
-                        "0.050718, 0.056983, 0.072007, 0.10667, 0.19177, 0.42497, 1.0806");
+                    values ("0.054959, 0.061248, 0.076925, 0.11460, 0.20935, 0.47023, 1.1982", \
+                        "0.054949, 0.061311, 0.076970, 0.11457, 0.20934, 0.47017, 1.1982", \
+                        "0.054850, 0.061324, 0.077075, 0.11460, 0.20938, 0.47013, 1.1981", \
+                        "0.054866, 0.061373, 0.077013, 0.11460, 0.20930, 0.47030, 1.1979", \
+                        "0.054866, 0.061346, 0.077025, 0.11468, 0.20935, 0.47017, 1.1982", \
+                        "0.054945, 0.061282, 0.077101, 0.11467, 0.20935, 0.47027, 1.1982", \
+                        "0.054883, 0.061307, 0.077083, 0.11466, 0.20938, 0.47023, 1.1982");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12811, 0.15505, 0.22577, 0.41198, 0.90672, 2.2262, 5.7491", \
-                        "0.13246, 0.15966, 0.23088, 0.41800, 0.91341, 2.2333, 5.7563", \
-                        "0.14663, 0.17361, 0.24482, 0.43261, 0.92905, 2.2496, 5.7729", \
-                        "0.18194, 0.20854, 0.27924, 0.46677, 0.96398, 2.2856, 5.8096", \
-                        "0.25944, 0.28596, 0.35623, 0.54302, 1.0399, 2.3625, 5.8875", \
-                        "0.41575, 0.44972, 0.52950, 0.71721, 1.2135, 2.5359, 6.0620", \
-                        "0.71009, 0.76147, 0.87456, 1.1083, 1.6147, 2.9371, 6.4635");
+                    values ("0.14483, 0.17298, 0.24643, 0.43941, 0.95149, 2.3170, 5.9623", \
+                        "0.14916, 0.17754, 0.25162, 0.44547, 0.95817, 2.3239, 5.9695", \
+                        "0.16293, 0.19113, 0.26538, 0.46006, 0.97378, 2.3402, 5.9860", \
+                        "0.19780, 0.22567, 0.29941, 0.49401, 1.0087, 2.3762, 6.0226", \
+                        "0.27505, 0.30269, 0.37586, 0.56973, 1.0843, 2.4529, 6.1003", \
+                        "0.43518, 0.46903, 0.54946, 0.74317, 1.2571, 2.6257, 6.2744", \
+                        "0.73838, 0.78807, 0.89980, 1.1355, 1.6568, 3.0255, 6.6747");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022690, 0.026904, 0.037605, 0.064939, 0.13633, 0.32576, 0.83070", \
-                        "0.028480, 0.032650, 0.043321, 0.070647, 0.14205, 0.33146, 0.83640", \
-                        "0.042219, 0.046329, 0.056786, 0.084039, 0.15544, 0.34482, 0.84976", \
-                        "0.066207, 0.072659, 0.086841, 0.11531, 0.18658, 0.37593, 0.88083", \
-                        "0.10250, 0.11298, 0.13585, 0.18000, 0.25888, 0.44792, 0.95262", \
-                        "0.15394, 0.17144, 0.20929, 0.28151, 0.40576, 0.61470, 1.1185", \
-                        "0.21501, 0.24524, 0.31003, 0.43154, 0.63559, 0.96137, 1.5030");
+                    values ("0.026440, 0.031059, 0.042813, 0.072840, 0.15129, 0.35913, 0.91233", \
+                        "0.032154, 0.036751, 0.048505, 0.078562, 0.15705, 0.36489, 0.91809", \
+                        "0.045941, 0.050344, 0.061930, 0.091971, 0.17050, 0.37835, 0.93149", \
+                        "0.071998, 0.078490, 0.092875, 0.12319, 0.20162, 0.40943, 0.96250", \
+                        "0.11190, 0.12227, 0.14523, 0.19024, 0.27353, 0.48105, 1.0340", \
+                        "0.16926, 0.18630, 0.22383, 0.29684, 0.42463, 0.64652, 1.1988", \
+                        "0.23955, 0.26874, 0.33237, 0.45424, 0.66282, 1.0002, 1.5800");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10442, 0.13873, 0.22996, 0.47351, 1.1237, 2.8592, 7.4937", \
-                        "0.10437, 0.13869, 0.23009, 0.47365, 1.1237, 2.8592, 7.4937", \
-                        "0.10439, 0.13868, 0.23015, 0.47351, 1.1236, 2.8592, 7.4937", \
-                        "0.10448, 0.13872, 0.23017, 0.47367, 1.1236, 2.8592, 7.4937", \
-                        "0.10876, 0.14108, 0.23027, 0.47355, 1.1237, 2.8592, 7.4938", \
-                        "0.14160, 0.17219, 0.25077, 0.47737, 1.1237, 2.8593, 7.4937", \
-                        "0.22041, 0.25570, 0.34054, 0.54258, 1.1350, 2.8592, 7.4938");
+                    values ("0.12404, 0.15953, 0.25425, 0.50649, 1.1796, 2.9773, 7.7780", \
+                        "0.12402, 0.15958, 0.25414, 0.50648, 1.1796, 2.9774, 7.7780", \
+                        "0.12394, 0.15964, 0.25432, 0.50648, 1.1797, 2.9773, 7.7780", \
+                        "0.12386, 0.15958, 0.25425, 0.50653, 1.1797, 2.9774, 7.7780", \
+                        "0.12696, 0.16074, 0.25427, 0.50646, 1.1796, 2.9773, 7.7780", \
+                        "0.16005, 0.19012, 0.27224, 0.50899, 1.1797, 2.9774, 7.7780", \
+                        "0.24149, 0.27608, 0.36118, 0.57013, 1.1889, 2.9773, 7.7779");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018164, 0.023089, 0.036059, 0.070718, 0.16357, 0.41202, 1.0758", \
-                        "0.017832, 0.022823, 0.035965, 0.070689, 0.16357, 0.41202, 1.0758", \
-                        "0.020266, 0.024442, 0.036261, 0.070617, 0.16358, 0.41212, 1.0760", \
-                        "0.031870, 0.036320, 0.046240, 0.074301, 0.16356, 0.41212, 1.0758", \
-                        "0.053408, 0.060218, 0.075007, 0.10387, 0.17506, 0.41206, 1.0758", \
-                        "0.094520, 0.10541, 0.12808, 0.17094, 0.24710, 0.43594, 1.0759", \
-                        "0.17443, 0.19176, 0.22858, 0.29431, 0.40751, 0.60073, 1.1177");
+                    values ("0.022693, 0.028213, 0.042892, 0.081986, 0.18618, 0.46331, 1.2011", \
+                        "0.022392, 0.027998, 0.042843, 0.082023, 0.18620, 0.46332, 1.2011", \
+                        "0.024134, 0.028998, 0.042923, 0.082061, 0.18628, 0.46338, 1.2012", \
+                        "0.036313, 0.040910, 0.051696, 0.084624, 0.18635, 0.46339, 1.2014", \
+                        "0.060415, 0.067226, 0.082129, 0.11253, 0.19515, 0.46337, 1.2015", \
+                        "0.10568, 0.11615, 0.13859, 0.18274, 0.26363, 0.48209, 1.2013", \
+                        "0.19241, 0.20936, 0.24425, 0.31077, 0.42842, 0.63671, 1.2329");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0079448, 0.0090552, 0.011959, 0.019641, 0.040015, 0.092797, 0.21629", \
-                        "0.0078194, 0.0089376, 0.011873, 0.019585, 0.039990, 0.092795, 0.21632", \
-                        "0.0077018, 0.0088042, 0.011754, 0.019488, 0.039936, 0.092785, 0.21639", \
-                        "0.0076192, 0.0087210, 0.011628, 0.019359, 0.039842, 0.092771, 0.21656", \
-                        "0.0075608, 0.0086518, 0.011546, 0.019239, 0.039714, 0.092768, 0.21697", \
-                        "0.0075257, 0.0086075, 0.011489, 0.019166, 0.039599, 0.092824, 0.21796", \
-                        "0.0074858, 0.0085663, 0.011446, 0.019107, 0.039524, 0.093041, 0.22014");
+                    values ("0.0089479, 0.010054, 0.012957, 0.020621, 0.040981, 0.093134, 0.21198", \
+                        "0.0088257, 0.0099409, 0.012872, 0.020572, 0.040959, 0.093132, 0.21201", \
+                        "0.0087014, 0.0098121, 0.012749, 0.020482, 0.040912, 0.093131, 0.21209", \
+                        "0.0086084, 0.0097054, 0.012622, 0.020355, 0.040826, 0.093132, 0.21228", \
+                        "0.0085450, 0.0096348, 0.012530, 0.020232, 0.040700, 0.093162, 0.21277", \
+                        "0.0085048, 0.0095864, 0.012470, 0.020148, 0.040581, 0.093284, 0.21394", \
+                        "0.0084688, 0.0095469, 0.012426, 0.020087, 0.040502, 0.093615, 0.21650");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00059393, -0.00047092, -0.0033203, -0.010941, -0.031287, -0.085616, -0.23074", \
-                        "0.00053893, -0.00053426, -0.0033721, -0.010987, -0.031331, -0.085690, -0.23078", \
-                        "0.00046255, -0.00058965, -0.0034311, -0.011035, -0.031370, -0.085701, -0.23082", \
-                        "0.00034960, -0.00069326, -0.0035068, -0.011087, -0.031406, -0.085744, -0.23086", \
-                        "0.00021724, -0.00082187, -0.0036195, -0.011164, -0.031452, -0.085751, -0.23085", \
-                        "0.00011046, -0.00093743, -0.0037392, -0.011271, -0.031516, -0.085786, -0.23087", \
-                        "0.000083211, -0.00097643, -0.0038054, -0.011366, -0.031609, -0.085843, -0.23090");
+                    values ("0.00056934, -0.00049781, -0.0033491, -0.010966, -0.031311, -0.085645, -0.23077", \
+                        "0.00051633, -0.00054815, -0.0033958, -0.011009, -0.031352, -0.085686, -0.23081", \
+                        "0.00044141, -0.00061596, -0.0034530, -0.011057, -0.031393, -0.085724, -0.23084", \
+                        "0.00033192, -0.00071304, -0.0035294, -0.011110, -0.031429, -0.085751, -0.23087", \
+                        "0.00020024, -0.00084073, -0.0036403, -0.011188, -0.031471, -0.085778, -0.23088", \
+                        "0.000089224, -0.00095779, -0.0037606, -0.011293, -0.031541, -0.085812, -0.23090", \
+                        "0.000055986, -0.0010034, -0.0038316, -0.011390, -0.031634, -0.085868, -0.23093");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12811, 0.15505, 0.22577, 0.41198, 0.90672, 2.2262, 5.7491", \
-                        "0.13246, 0.15966, 0.23088, 0.41800, 0.91341, 2.2333, 5.7563", \
-                        "0.14663, 0.17361, 0.24482, 0.43261, 0.92905, 2.2496, 5.7729", \
-                        "0.18194, 0.20854, 0.27924, 0.46677, 0.96398, 2.2856, 5.8096", \
-                        "0.25944, 0.28596, 0.35623, 0.54302, 1.0399, 2.3625, 5.8875", \
-                        "0.41575, 0.44972, 0.52950, 0.71721, 1.2135, 2.5359, 6.0620", \
-                        "0.71009, 0.76147, 0.87456, 1.1083, 1.6147, 2.9371, 6.4635");
+                    values ("0.14483, 0.17298, 0.24643, 0.43941, 0.95149, 2.3170, 5.9623", \
+                        "0.14916, 0.17754, 0.25162, 0.44547, 0.95817, 2.3239, 5.9695", \
+                        "0.16293, 0.19113, 0.26538, 0.46006, 0.97378, 2.3402, 5.9860", \
+                        "0.19780, 0.22567, 0.29941, 0.49401, 1.0087, 2.3762, 6.0226", \
+                        "0.27505, 0.30269, 0.37586, 0.56973, 1.0843, 2.4529, 6.1003", \
+                        "0.43518, 0.46903, 0.54946, 0.74317, 1.2571, 2.6257, 6.2744", \
+                        "0.73838, 0.78807, 0.89980, 1.1355, 1.6568, 3.0255, 6.6747");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022690, 0.026904, 0.037605, 0.064939, 0.13633, 0.32576, 0.83070", \
-                        "0.028480, 0.032650, 0.043321, 0.070647, 0.14205, 0.33146, 0.83640", \
-                        "0.042219, 0.046329, 0.056786, 0.084039, 0.15544, 0.34482, 0.84976", \
-                        "0.066207, 0.072659, 0.086841, 0.11531, 0.18658, 0.37593, 0.88083", \
-                        "0.10250, 0.11298, 0.13585, 0.18000, 0.25888, 0.44792, 0.95262", \
-                        "0.15394, 0.17144, 0.20929, 0.28151, 0.40576, 0.61470, 1.1185", \
-                        "0.21501, 0.24524, 0.31003, 0.43154, 0.63559, 0.96137, 1.5030");
+                    values ("0.026440, 0.031059, 0.042813, 0.072840, 0.15129, 0.35913, 0.91233", \
+                        "0.032154, 0.036751, 0.048505, 0.078562, 0.15705, 0.36489, 0.91809", \
+                        "0.045941, 0.050344, 0.061930, 0.091971, 0.17050, 0.37835, 0.93149", \
+                        "0.071998, 0.078490, 0.092875, 0.12319, 0.20162, 0.40943, 0.96250", \
+                        "0.11190, 0.12227, 0.14523, 0.19024, 0.27353, 0.48105, 1.0340", \
+                        "0.16926, 0.18630, 0.22383, 0.29684, 0.42463, 0.64652, 1.1988", \
+                        "0.23955, 0.26874, 0.33237, 0.45424, 0.66282, 1.0002, 1.5800");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10442, 0.13873, 0.22996, 0.47351, 1.1237, 2.8592, 7.4937", \
-                        "0.10437, 0.13869, 0.23009, 0.47365, 1.1237, 2.8592, 7.4937", \
-                        "0.10439, 0.13868, 0.23015, 0.47351, 1.1236, 2.8592, 7.4937", \
-                        "0.10448, 0.13872, 0.23017, 0.47367, 1.1236, 2.8592, 7.4937", \
-                        "0.10876, 0.14108, 0.23027, 0.47355, 1.1237, 2.8592, 7.4938", \
-                        "0.14160, 0.17219, 0.25077, 0.47737, 1.1237, 2.8593, 7.4937", \
-                        "0.22041, 0.25570, 0.34054, 0.54258, 1.1350, 2.8592, 7.4938");
+                    values ("0.12404, 0.15953, 0.25425, 0.50649, 1.1796, 2.9773, 7.7780", \
+                        "0.12402, 0.15958, 0.25414, 0.50648, 1.1796, 2.9774, 7.7780", \
+                        "0.12394, 0.15964, 0.25432, 0.50648, 1.1797, 2.9773, 7.7780", \
+                        "0.12386, 0.15958, 0.25425, 0.50653, 1.1797, 2.9774, 7.7780", \
+                        "0.12696, 0.16074, 0.25427, 0.50646, 1.1796, 2.9773, 7.7780", \
+                        "0.16005, 0.19012, 0.27224, 0.50899, 1.1797, 2.9774, 7.7780", \
+                        "0.24149, 0.27608, 0.36118, 0.57013, 1.1889, 2.9773, 7.7779");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018164, 0.023089, 0.036059, 0.070718, 0.16357, 0.41202, 1.0758", \
-                        "0.017832, 0.022823, 0.035965, 0.070689, 0.16357, 0.41202, 1.0758", \
-                        "0.020266, 0.024442, 0.036261, 0.070617, 0.16358, 0.41212, 1.0760", \
-                        "0.031870, 0.036320, 0.046240, 0.074301, 0.16356, 0.41212, 1.0758", \
-                        "0.053408, 0.060218, 0.075007, 0.10387, 0.17506, 0.41206, 1.0758", \
-                        "0.094520, 0.10541, 0.12808, 0.17094, 0.24710, 0.43594, 1.0759", \
-                        "0.17443, 0.19176, 0.22858, 0.29431, 0.40751, 0.60073, 1.1177");
+                    values ("0.022693, 0.028213, 0.042892, 0.081986, 0.18618, 0.46331, 1.2011", \
+                        "0.022392, 0.027998, 0.042843, 0.082023, 0.18620, 0.46332, 1.2011", \
+                        "0.024134, 0.028998, 0.042923, 0.082061, 0.18628, 0.46338, 1.2012", \
+                        "0.036313, 0.040910, 0.051696, 0.084624, 0.18635, 0.46339, 1.2014", \
+                        "0.060415, 0.067226, 0.082129, 0.11253, 0.19515, 0.46337, 1.2015", \
+                        "0.10568, 0.11615, 0.13859, 0.18274, 0.26363, 0.48209, 1.2013", \
+                        "0.19241, 0.20936, 0.24425, 0.31077, 0.42842, 0.63671, 1.2329");
                 }
             }
         }

@@ -54,11 +54,11 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v60") {
         area : 47.546;
         cell_leakage_power : 0.015856;
         leakage_power () {
-            value : 0.014389;
+            value : 0.014388;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.014389;
+            value : 0.014388;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0045028;
-            rise_capacitance : 0.0044995;
-            fall_capacitance : 0.0045061;
+            capacitance : 0.0045498;
+            rise_capacitance : 0.0045498;
+            fall_capacitance : 0.0045499;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0020540;
-            rise_capacitance : 0.0020499;
-            fall_capacitance : 0.0020580;
+            capacitance : 0.0021649;
+            rise_capacitance : 0.0021597;
+            fall_capacitance : 0.0021700;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.034414;
+            max_capacitance : 0.032100;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13696, 0.16498, 0.23710, 0.42461, 0.91987, 2.2396, 5.7625", \
-                        "0.14226, 0.17018, 0.24236, 0.43016, 0.92565, 2.2454, 5.7684", \
-                        "0.15406, 0.18182, 0.25409, 0.44255, 0.93882, 2.2590, 5.7821", \
-                        "0.17973, 0.20738, 0.27951, 0.46831, 0.96556, 2.2865, 5.8100", \
-                        "0.22726, 0.25478, 0.32655, 0.51521, 1.0131, 2.3351, 5.8591", \
-                        "0.31446, 0.34197, 0.41366, 0.60211, 1.0999, 2.4228, 5.9478", \
-                        "0.48968, 0.51729, 0.58851, 0.77634, 1.2740, 2.5971, 6.1231");
+                    values ("0.15046, 0.17886, 0.25283, 0.44651, 0.95868, 2.3241, 5.9695", \
+                        "0.15591, 0.18428, 0.25842, 0.45235, 0.96464, 2.3301, 5.9755", \
+                        "0.16778, 0.19615, 0.27058, 0.46529, 0.97822, 2.3439, 5.9893", \
+                        "0.19355, 0.22178, 0.29622, 0.49155, 1.0055, 2.3719, 6.0176", \
+                        "0.24173, 0.26981, 0.34389, 0.53920, 1.0540, 2.4214, 6.0676", \
+                        "0.32983, 0.35787, 0.43188, 0.62715, 1.1420, 2.5103, 6.1574", \
+                        "0.50285, 0.53082, 0.60423, 0.79897, 1.3140, 2.6826, 6.3306");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.41918, 0.43027, 0.45361, 0.49859, 0.58702, 0.78443, 1.2899", \
-                        "0.41857, 0.42960, 0.45292, 0.49792, 0.58640, 0.78382, 1.2893", \
-                        "0.42774, 0.43882, 0.46208, 0.50705, 0.59551, 0.79297, 1.2985", \
-                        "0.46116, 0.47218, 0.49540, 0.54031, 0.62880, 0.82627, 1.3318", \
-                        "0.54615, 0.55725, 0.58040, 0.62526, 0.71371, 0.91111, 1.4166", \
-                        "0.71831, 0.72930, 0.75246, 0.79731, 0.88572, 1.0832, 1.5887", \
-                        "1.0287, 1.0397, 1.0630, 1.1081, 1.1970, 1.3949, 1.9004");
+                    values ("0.42157, 0.43231, 0.45544, 0.50150, 0.59488, 0.80820, 1.3592", \
+                        "0.42063, 0.43135, 0.45447, 0.50057, 0.59398, 0.80735, 1.3584", \
+                        "0.42899, 0.43975, 0.46278, 0.50886, 0.60227, 0.81566, 1.3667", \
+                        "0.46143, 0.47208, 0.49509, 0.54110, 0.63448, 0.84788, 1.3989", \
+                        "0.54531, 0.55591, 0.57890, 0.62487, 0.71825, 0.93170, 1.4827", \
+                        "0.71250, 0.72308, 0.74608, 0.79199, 0.88534, 1.0987, 1.6498", \
+                        "1.0134, 1.0241, 1.0472, 1.0934, 1.1873, 1.4013, 1.9523");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10567, 0.13955, 0.23068, 0.47382, 1.1235, 2.8591, 7.4935", \
-                        "0.10576, 0.13971, 0.23068, 0.47379, 1.1235, 2.8591, 7.4936", \
-                        "0.10586, 0.13975, 0.23070, 0.47383, 1.1235, 2.8591, 7.4936", \
-                        "0.10579, 0.13959, 0.23072, 0.47382, 1.1235, 2.8591, 7.4936", \
-                        "0.10658, 0.14032, 0.23097, 0.47377, 1.1236, 2.8591, 7.4936", \
-                        "0.10859, 0.14192, 0.23183, 0.47442, 1.1236, 2.8591, 7.4936", \
-                        "0.11358, 0.14518, 0.23318, 0.47540, 1.1244, 2.8592, 7.4936");
+                    values ("0.12341, 0.15905, 0.25417, 0.50676, 1.1796, 2.9772, 7.7779", \
+                        "0.12336, 0.15911, 0.25415, 0.50679, 1.1796, 2.9773, 7.7779", \
+                        "0.12332, 0.15898, 0.25407, 0.50680, 1.1796, 2.9772, 7.7779", \
+                        "0.12328, 0.15892, 0.25406, 0.50674, 1.1796, 2.9773, 7.7779", \
+                        "0.12404, 0.15949, 0.25427, 0.50673, 1.1796, 2.9773, 7.7778", \
+                        "0.12573, 0.16077, 0.25536, 0.50754, 1.1796, 2.9773, 7.7779", \
+                        "0.12924, 0.16294, 0.25604, 0.50820, 1.1805, 2.9774, 7.7779");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050705, 0.056892, 0.071844, 0.10653, 0.19177, 0.42499, 1.0806", \
-                        "0.050766, 0.056993, 0.071746, 0.10656, 0.19178, 0.42507, 1.0805", \
-                        "0.050720, 0.057074, 0.071951, 0.10655, 0.19181, 0.42507, 1.0806", \
-                        "0.050715, 0.057043, 0.071939, 0.10660, 0.19178, 0.42507, 1.0806", \
-                        "0.050767, 0.056986, 0.071878, 0.10664, 0.19175, 0.42497, 1.0806", \
-                        "0.050750, 0.056882, 0.072021, 0.10659, 0.19181, 0.42496, 1.0806", \
-                        "0.051151, 0.057387, 0.072396, 0.10728, 0.19278, 0.42567, 1.0807");
+                    values ("0.054870, 0.061123, 0.076952, 0.11464, 0.20939, 0.47029, 1.1981", \
+                        "0.054875, 0.061332, 0.076843, 0.11460, 0.20938, 0.47024, 1.1982", \
+                        "0.054864, 0.061198, 0.077011, 0.11465, 0.20940, 0.47025, 1.1981", \
+                        "0.054885, 0.061370, 0.077021, 0.11469, 0.20936, 0.47030, 1.1979", \
+                        "0.054860, 0.061372, 0.076976, 0.11464, 0.20937, 0.47012, 1.1982", \
+                        "0.054830, 0.061267, 0.077003, 0.11464, 0.20937, 0.47027, 1.1978", \
+                        "0.055353, 0.061610, 0.077494, 0.11537, 0.21050, 0.47105, 1.1978");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020900, 0.022054, 0.025019, 0.032732, 0.053140, 0.10592, 0.22933", \
-                        "0.020830, 0.021981, 0.024942, 0.032657, 0.053091, 0.10588, 0.22932", \
-                        "0.020726, 0.021857, 0.024825, 0.032594, 0.053041, 0.10587, 0.22940", \
-                        "0.020795, 0.021915, 0.024883, 0.032670, 0.053145, 0.10606, 0.22983", \
-                        "0.021817, 0.022931, 0.025882, 0.033659, 0.054166, 0.10723, 0.23159", \
-                        "0.024887, 0.026001, 0.028935, 0.036680, 0.057200, 0.11059, 0.23644", \
-                        "0.032765, 0.033850, 0.036747, 0.044452, 0.064942, 0.11882, 0.24795");
+                    values ("0.018816, 0.019941, 0.022866, 0.030544, 0.050910, 0.10305, 0.22184", \
+                        "0.018726, 0.019853, 0.022788, 0.030477, 0.050848, 0.10300, 0.22183", \
+                        "0.018659, 0.019783, 0.022732, 0.030452, 0.050850, 0.10303, 0.22195", \
+                        "0.018813, 0.019938, 0.022882, 0.030627, 0.051071, 0.10334, 0.22250", \
+                        "0.019816, 0.020924, 0.023858, 0.031610, 0.052084, 0.10456, 0.22438", \
+                        "0.022666, 0.023771, 0.026694, 0.034420, 0.054909, 0.10779, 0.22925", \
+                        "0.029615, 0.030710, 0.033600, 0.041300, 0.061779, 0.11532, 0.24051");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.035174, 0.034236, 0.031604, 0.024242, 0.0040160, -0.050294, -0.19542", \
-                        "0.034230, 0.033309, 0.030651, 0.023282, 0.0030814, -0.051232, -0.19637", \
-                        "0.033349, 0.032392, 0.029764, 0.022397, 0.0021836, -0.052140, -0.19727", \
-                        "0.032709, 0.031748, 0.029098, 0.021730, 0.0015009, -0.052797, -0.19793", \
-                        "0.032349, 0.031393, 0.028737, 0.021349, 0.0011321, -0.053164, -0.19831", \
-                        "0.032690, 0.031731, 0.029067, 0.021668, 0.0014551, -0.052847, -0.19797", \
-                        "0.033707, 0.032722, 0.030074, 0.022679, 0.0024671, -0.051836, -0.19696");
+                    values ("0.032378, 0.031411, 0.028742, 0.021326, 0.0010890, -0.053228, -0.19837", \
+                        "0.031538, 0.030567, 0.027896, 0.020478, 0.00024958, -0.054068, -0.19920", \
+                        "0.030700, 0.029728, 0.027045, 0.019621, -0.00060723, -0.054919, -0.20005", \
+                        "0.030076, 0.029097, 0.026406, 0.018975, -0.0012571, -0.055569, -0.20070", \
+                        "0.029764, 0.028785, 0.026098, 0.018655, -0.0015739, -0.055881, -0.20101", \
+                        "0.030044, 0.029057, 0.026365, 0.018921, -0.0013170, -0.055622, -0.20075", \
+                        "0.030889, 0.029907, 0.027204, 0.019764, -0.00047448, -0.054781, -0.19990");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13696, 0.16498, 0.23710, 0.42461, 0.91987, 2.2396, 5.7625", \
-                        "0.14226, 0.17018, 0.24236, 0.43016, 0.92565, 2.2454, 5.7684", \
-                        "0.15406, 0.18182, 0.25409, 0.44255, 0.93882, 2.2590, 5.7821", \
-                        "0.17973, 0.20738, 0.27951, 0.46831, 0.96556, 2.2865, 5.8100", \
-                        "0.22726, 0.25478, 0.32655, 0.51521, 1.0131, 2.3351, 5.8591", \
-                        "0.31446, 0.34197, 0.41366, 0.60211, 1.0999, 2.4228, 5.9478", \
-                        "0.48968, 0.51729, 0.58851, 0.77634, 1.2740, 2.5971, 6.1231");
+                    values ("0.15046, 0.17886, 0.25283, 0.44651, 0.95868, 2.3241, 5.9695", \
+                        "0.15591, 0.18428, 0.25842, 0.45235, 0.96464, 2.3301, 5.9755", \
+                        "0.16778, 0.19615, 0.27058, 0.46529, 0.97822, 2.3439, 5.9893", \
+                        "0.19355, 0.22178, 0.29622, 0.49155, 1.0055, 2.3719, 6.0176", \
+                        "0.24173, 0.26981, 0.34389, 0.53920, 1.0540, 2.4214, 6.0676", \
+                        "0.32983, 0.35787, 0.43188, 0.62715, 1.1420, 2.5103, 6.1574", \
+                        "0.50285, 0.53082, 0.60423, 0.79897, 1.3140, 2.6826, 6.3306");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.41918, 0.43027, 0.45361, 0.49859, 0.58702, 0.78443, 1.2899", \
-                        "0.41857, 0.42960, 0.45292, 0.49792, 0.58640, 0.78382, 1.2893", \
-                        "0.42774, 0.43882, 0.46208, 0.50705, 0.59551, 0.79297, 1.2985", \
-                        "0.46116, 0.47218, 0.49540, 0.54031, 0.62880, 0.82627, 1.3318", \
-                        "0.54615, 0.55725, 0.58040, 0.62526, 0.71371, 0.91111, 1.4166", \
-                        "0.71831, 0.72930, 0.75246, 0.79731, 0.88572, 1.0832, 1.5887", \
-                        "1.0287, 1.0397, 1.0630, 1.1081, 1.1970, 1.3949, 1.9004");
+                    values ("0.42157, 0.43231, 0.45544, 0.50150, 0.59488, 0.80820, 1.3592", \
+                        "0.42063, 0.43135, 0.45447, 0.50057, 0.59398, 0.80735, 1.3584", \
+                        "0.42899, 0.43975, 0.46278, 0.50886, 0.60227, 0.81566, 1.3667", \
+                        "0.46143, 0.47208, 0.49509, 0.54110, 0.63448, 0.84788, 1.3989", \
+                        "0.54531, 0.55591, 0.57890, 0.62487, 0.71825, 0.93170, 1.4827", \
+                        "0.71250, 0.72308, 0.74608, 0.79199, 0.88534, 1.0987, 1.6498", \
+                        "1.0134, 1.0241, 1.0472, 1.0934, 1.1873, 1.4013, 1.9523");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10567, 0.13955, 0.23068, 0.47382, 1.1235, 2.8591, 7.4935", \
-                        "0.10576, 0.13971, 0.23068, 0.47379, 1.1235, 2.8591, 7.4936", \
-                        "0.10586, 0.13975, 0.23070, 0.47383, 1.1235, 2.8591, 7.4936", \
-                        "0.10579, 0.13959, 0.23072, 0.47382, 1.1235, 2.8591, 7.4936", \
-                        "0.10658, 0.14032, 0.23097, 0.47377, 1.1236, 2.8591, 7.4936", \
-                        "0.10859, 0.14192, 0.23183, 0.47442, 1.1236, 2.8591, 7.4936", \
-                        "0.11358, 0.14518, 0.23318, 0.47540, 1.1244, 2.8592, 7.4936");
+                    values ("0.12341, 0.15905, 0.25417, 0.50676, 1.1796, 2.9772, 7.7779", \
+                        "0.12336, 0.15911, 0.25415, 0.50679, 1.1796, 2.9773, 7.7779", \
+                        "0.12332, 0.15898, 0.25407, 0.50680, 1.1796, 2.9772, 7.7779", \
+                        "0.12328, 0.15892, 0.25406, 0.50674, 1.1796, 2.9773, 7.7779", \
+                        "0.12404, 0.15949, 0.25427, 0.50673, 1.1796, 2.9773, 7.7778", \
+                        "0.12573, 0.16077, 0.25536, 0.50754, 1.1796, 2.9773, 7.7779", \
+                        "0.12924, 0.16294, 0.25604, 0.50820, 1.1805, 2.9774, 7.7779");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050705, 0.056892, 0.071844, 0.10653, 0.19177, 0.42499, 1.0806", \
-                        "0.050766, 0.056993, 0.071746, 0.10656, 0.19178, 0.42507, 1.0805", \
-                        "0.050720, 0.057074, 0.071951, 0.10655, 0.19181, 0.42507, 1.0806", \
-                        "0.050715, 0.057043, 0.071939, 0.10660, 0.19178, 0.42507, 1.0806", \
-                        "0.050767, 0.056986, 0.071878, 0.10664, 0.19175, 0.42497, 1.0806", \
-                        "0.050750, 0.056882, 0.072021, 0.10659, 0.19181, 0.42496, 1.0806", \
-                        "0.051151, 0.057387, 0.072396, 0.10728, 0.19278, 0.42567, 1.0807");
+                    values ("0.054870, 0.061123, 0.076952, 0.11464, 0.20939, 0.47029, 1.1981", \
+                        "0.054875, 0.061332, 0.076843, 0.11460, 0.20938, 0.47024, 1.1982", \
+                        "0.054864, 0.061198, 0.077011, 0.11465, 0.20940, 0.47025, 1.1981", \
+                        "0.054885, 0.061370, 0.077021, 0.11469, 0.20936, 0.47030, 1.1979", \
+                        "0.054860, 0.061372, 0.076976, 0.11464, 0.20937, 0.47012, 1.1982", \
+                        "0.054830, 0.061267, 0.077003, 0.11464, 0.20937, 0.47027, 1.1978", \
+                        "0.055353, 0.061610, 0.077494, 0.11537, 0.21050, 0.47105, 1.1978");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12792, 0.15489, 0.22558, 0.41179, 0.90653, 2.2261, 5.7489", \
-                        "0.13229, 0.15948, 0.23070, 0.41782, 0.91322, 2.2331, 5.7561", \
-                        "0.14645, 0.17343, 0.24465, 0.43243, 0.92885, 2.2494, 5.7728", \
-                        "0.18179, 0.20842, 0.27908, 0.46660, 0.96382, 2.2855, 5.8094", \
-                        "0.25934, 0.28585, 0.35613, 0.54290, 1.0398, 2.3623, 5.8873", \
-                        "0.41569, 0.44965, 0.52943, 0.71711, 1.2134, 2.5358, 6.0619", \
-                        "0.71006, 0.76143, 0.87452, 1.1083, 1.6146, 2.9370, 6.4634");
+                    values ("0.14465, 0.17280, 0.24626, 0.43925, 0.95133, 2.3168, 5.9622", \
+                        "0.14899, 0.17736, 0.25145, 0.44530, 0.95800, 2.3238, 5.9693", \
+                        "0.16276, 0.19097, 0.26521, 0.45989, 0.97362, 2.3400, 5.9859", \
+                        "0.19765, 0.22552, 0.29925, 0.49387, 1.0086, 2.3760, 6.0225", \
+                        "0.27494, 0.30259, 0.37576, 0.56962, 1.0842, 2.4528, 6.1002", \
+                        "0.43512, 0.46897, 0.54940, 0.74309, 1.2570, 2.6256, 6.2743", \
+                        "0.73835, 0.78804, 0.89976, 1.1355, 1.6567, 3.0254, 6.6746");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022702, 0.026911, 0.037608, 0.064939, 0.13634, 0.32575, 0.83073", \
-                        "0.028491, 0.032659, 0.043325, 0.070648, 0.14205, 0.33146, 0.83639", \
-                        "0.042220, 0.046335, 0.056790, 0.084043, 0.15544, 0.34481, 0.84976", \
-                        "0.066212, 0.072666, 0.086833, 0.11532, 0.18658, 0.37591, 0.88083", \
-                        "0.10250, 0.11298, 0.13585, 0.18000, 0.25888, 0.44791, 0.95261", \
-                        "0.15394, 0.17144, 0.20929, 0.28151, 0.40577, 0.61470, 1.1185", \
-                        "0.21500, 0.24524, 0.31003, 0.43153, 0.63559, 0.96137, 1.5030");
+                    values ("0.026447, 0.031064, 0.042813, 0.072836, 0.15129, 0.35913, 0.91233", \
+                        "0.032160, 0.036755, 0.048505, 0.078558, 0.15705, 0.36489, 0.91809", \
+                        "0.045944, 0.050345, 0.061929, 0.091967, 0.17050, 0.37835, 0.93149", \
+                        "0.072014, 0.078486, 0.092869, 0.12318, 0.20162, 0.40942, 0.96250", \
+                        "0.11189, 0.12226, 0.14522, 0.19024, 0.27353, 0.48102, 1.0340", \
+                        "0.16925, 0.18629, 0.22382, 0.29683, 0.42463, 0.64651, 1.1988", \
+                        "0.23953, 0.26873, 0.33237, 0.45423, 0.66282, 1.0002, 1.5800");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10423, 0.13861, 0.22988, 0.47342, 1.1235, 2.8591, 7.4935", \
-                        "0.10430, 0.13858, 0.23000, 0.47352, 1.1235, 2.8590, 7.4935", \
-                        "0.10427, 0.13863, 0.23000, 0.47342, 1.1235, 2.8591, 7.4936", \
-                        "0.10436, 0.13860, 0.23003, 0.47354, 1.1235, 2.8591, 7.4935", \
-                        "0.10866, 0.14098, 0.22996, 0.47348, 1.1235, 2.8591, 7.4936", \
-                        "0.14155, 0.17213, 0.25068, 0.47726, 1.1236, 2.8591, 7.4935", \
-                        "0.22042, 0.25568, 0.34048, 0.54248, 1.1349, 2.8591, 7.4937");
+                    values ("0.12397, 0.15948, 0.25415, 0.50643, 1.1795, 2.9773, 7.7779", \
+                        "0.12393, 0.15945, 0.25410, 0.50640, 1.1795, 2.9773, 7.7779", \
+                        "0.12383, 0.15956, 0.25422, 0.50639, 1.1796, 2.9772, 7.7779", \
+                        "0.12387, 0.15950, 0.25416, 0.50645, 1.1796, 2.9772, 7.7779", \
+                        "0.12687, 0.16067, 0.25421, 0.50640, 1.1796, 2.9772, 7.7779", \
+                        "0.15990, 0.19008, 0.27217, 0.50889, 1.1796, 2.9773, 7.7779", \
+                        "0.24149, 0.27606, 0.36114, 0.57010, 1.1888, 2.9772, 7.7778");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018163, 0.023070, 0.036058, 0.070700, 0.16356, 0.41201, 1.0757", \
-                        "0.017808, 0.022818, 0.035948, 0.070672, 0.16354, 0.41202, 1.0758", \
-                        "0.020234, 0.024414, 0.036241, 0.070597, 0.16357, 0.41208, 1.0760", \
-                        "0.031813, 0.036285, 0.046171, 0.074285, 0.16355, 0.41206, 1.0758", \
-                        "0.053358, 0.060182, 0.074974, 0.10386, 0.17505, 0.41210, 1.0759", \
-                        "0.094462, 0.10536, 0.12805, 0.17092, 0.24708, 0.43596, 1.0759", \
-                        "0.17436, 0.19171, 0.22854, 0.29428, 0.40750, 0.60073, 1.1177");
+                    values ("0.022680, 0.028195, 0.042866, 0.081969, 0.18619, 0.46331, 1.2011", \
+                        "0.022373, 0.027980, 0.042819, 0.082005, 0.18618, 0.46332, 1.2012", \
+                        "0.024134, 0.028953, 0.042898, 0.082040, 0.18626, 0.46338, 1.2012", \
+                        "0.036268, 0.040880, 0.051674, 0.084645, 0.18633, 0.46338, 1.2014", \
+                        "0.060359, 0.067189, 0.082097, 0.11251, 0.19511, 0.46336, 1.2011", \
+                        "0.10564, 0.11612, 0.13857, 0.18272, 0.26362, 0.48209, 1.2013", \
+                        "0.19236, 0.20932, 0.24423, 0.31076, 0.42841, 0.63670, 1.2329");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0079211, 0.0090318, 0.011936, 0.019617, 0.039993, 0.092773, 0.21628", \
-                        "0.0077967, 0.0089144, 0.011850, 0.019561, 0.039957, 0.092772, 0.21630", \
-                        "0.0076787, 0.0087807, 0.011724, 0.019465, 0.039915, 0.092762, 0.21637", \
-                        "0.0075959, 0.0086978, 0.011605, 0.019333, 0.039818, 0.092749, 0.21653", \
-                        "0.0075374, 0.0086285, 0.011519, 0.019215, 0.039690, 0.092746, 0.21695", \
-                        "0.0075023, 0.0085841, 0.011466, 0.019142, 0.039576, 0.092800, 0.21794", \
-                        "0.0074627, 0.0085434, 0.011423, 0.019083, 0.039500, 0.093018, 0.22012");
+                    values ("0.0089253, 0.010031, 0.012935, 0.020598, 0.040958, 0.093112, 0.21196", \
+                        "0.0088031, 0.0099183, 0.012850, 0.020549, 0.040936, 0.093111, 0.21200", \
+                        "0.0086789, 0.0097895, 0.012726, 0.020459, 0.040889, 0.093108, 0.21207", \
+                        "0.0085858, 0.0096828, 0.012600, 0.020333, 0.040803, 0.093111, 0.21226", \
+                        "0.0085223, 0.0096121, 0.012507, 0.020209, 0.040678, 0.093142, 0.21275", \
+                        "0.0084826, 0.0095638, 0.012448, 0.020126, 0.040559, 0.093261, 0.21392", \
+                        "0.0084462, 0.0095241, 0.012403, 0.020064, 0.040480, 0.093594, 0.21648");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00061734, -0.00044767, -0.0032969, -0.010918, -0.031260, -0.085595, -0.23071", \
-                        "0.00056265, -0.00051039, -0.0033486, -0.010963, -0.031307, -0.085666, -0.23076", \
-                        "0.00048629, -0.00056594, -0.0034075, -0.011011, -0.031347, -0.085677, -0.23079", \
-                        "0.00037323, -0.00066968, -0.0034884, -0.011064, -0.031382, -0.085706, -0.23083", \
-                        "0.00024068, -0.00079838, -0.0035940, -0.011141, -0.031429, -0.085728, -0.23083", \
-                        "0.00013373, -0.00091460, -0.0037159, -0.011247, -0.031493, -0.085763, -0.23085", \
-                        "0.00010651, -0.00095346, -0.0037822, -0.011343, -0.031586, -0.085819, -0.23088");
+                    values ("0.00059208, -0.00047508, -0.0033263, -0.010943, -0.031288, -0.085622, -0.23074", \
+                        "0.00053922, -0.00052529, -0.0033729, -0.010987, -0.031330, -0.085663, -0.23078", \
+                        "0.00046438, -0.00059303, -0.0034301, -0.011034, -0.031370, -0.085701, -0.23082", \
+                        "0.00035480, -0.00069019, -0.0035067, -0.011087, -0.031406, -0.085728, -0.23084", \
+                        "0.00022298, -0.00081799, -0.0036175, -0.011165, -0.031448, -0.085755, -0.23086", \
+                        "0.00011186, -0.00093508, -0.0037379, -0.011270, -0.031519, -0.085789, -0.23088", \
+                        "0.000078571, -0.00098082, -0.0038090, -0.011368, -0.031612, -0.085845, -0.23090");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_027C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12792, 0.15489, 0.22558, 0.41179, 0.90653, 2.2261, 5.7489", \
-                        "0.13229, 0.15948, 0.23070, 0.41782, 0.91322, 2.2331, 5.7561", \
-                        "0.14645, 0.17343, 0.24465, 0.43243, 0.92885, 2.2494, 5.7728", \
-                        "0.18179, 0.20842, 0.27908, 0.46660, 0.96382, 2.2855, 5.8094", \
-                        "0.25934, 0.28585, 0.35613, 0.54290, 1.0398, 2.3623, 5.8873", \
-                        "0.41569, 0.44965, 0.52943, 0.71711, 1.2134, 2.5358, 6.0619", \
-                        "0.71006, 0.76143, 0.87452, 1.1083, 1.6146, 2.9370, 6.4634");
+                    values ("0.14465, 0.17280, 0.24626, 0.43925, 0.95133, 2.3168, 5.9622", \
+                        "0.14899, 0.17736, 0.25145, 0.44530, 0.95800, 2.3238, 5.9693", \
+                        "0.16276, 0.19097, 0.26521, 0.45989, 0.97362, 2.3400, 5.9859", \
+                        "0.19765, 0.22552, 0.29925, 0.49387, 1.0086, 2.3760, 6.0225", \
+                        "0.27494, 0.30259, 0.37576, 0.56962, 1.0842, 2.4528, 6.1002", \
+                        "0.43512, 0.46897, 0.54940, 0.74309, 1.2570, 2.6256, 6.2743", \
+                        "0.73835, 0.78804, 0.89976, 1.1355, 1.6567, 3.0254, 6.6746");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022702, 0.026911, 0.037608, 0.064939, 0.13634, 0.32575, 0.83073", \
-                        "0.028491, 0.032659, 0.043325, 0.070648, 0.14205, 0.33146, 0.83639", \
-                        "0.042220, 0.046335, 0.056790, 0.084043, 0.15544, 0.34481, 0.84976", \
-                        "0.066212, 0.072666, 0.086833, 0.11532, 0.18658, 0.37591, 0.88083", \
-                        "0.10250, 0.11298, 0.13585, 0.18000, 0.25888, 0.44791, 0.95261", \
-                        "0.15394, 0.17144, 0.20929, 0.28151, 0.40577, 0.61470, 1.1185", \
-                        "0.21500, 0.24524, 0.31003, 0.43153, 0.63559, 0.96137, 1.5030");
+                    values ("0.026447, 0.031064, 0.042813, 0.072836, 0.15129, 0.35913, 0.91233", \
+                        "0.032160, 0.036755, 0.048505, 0.078558, 0.15705, 0.36489, 0.91809", \
+                        "0.045944, 0.050345, 0.061929, 0.091967, 0.17050, 0.37835, 0.93149", \
+                        "0.072014, 0.078486, 0.092869, 0.12318, 0.20162, 0.40942, 0.96250", \
+                        "0.11189, 0.12226, 0.14522, 0.19024, 0.27353, 0.48102, 1.0340", \
+                        "0.16925, 0.18629, 0.22382, 0.29683, 0.42463, 0.64651, 1.1988", \
+                        "0.23953, 0.26873, 0.33237, 0.45423, 0.66282, 1.0002, 1.5800");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10423, 0.13861, 0.22988, 0.47342, 1.1235, 2.8591, 7.4935", \
-                        "0.10430, 0.13858, 0.23000, 0.47352, 1.1235, 2.8590, 7.4935", \
-                        "0.10427, 0.13863, 0.23000, 0.47342, 1.1235, 2.8591, 7.4936", \
-                        "0.10436, 0.13860, 0.23003, 0.47354, 1.1235, 2.8591, 7.4935", \
-                        "0.10866, 0.14098, 0.22996, 0.47348, 1.1235, 2.8591, 7.4936", \
-                        "0.14155, 0.17213, 0.25068, 0.47726, 1.1236, 2.8591, 7.4935", \
-                        "0.22042, 0.25568, 0.34048, 0.54248, 1.1349, 2.8591, 7.4937");
+                    values ("0.12397, 0.15948, 0.25415, 0.50643, 1.1795, 2.9773, 7.7779", \
+                        "0.12393, 0.15945, 0.25410, 0.50640, 1.1795, 2.9773, 7.7779", \
+                        "0.12383, 0.15956, 0.25422, 0.50639, 1.1796, 2.9772, 7.7779", \
+                        "0.12387, 0.15950, 0.25416, 0.50645, 1.1796, 2.9772, 7.7779", \
+                        "0.12687, 0.16067, 0.25421, 0.50640, 1.1796, 2.9772, 7.7779", \
+                        "0.15990, 0.19008, 0.27217, 0.50889, 1.1796, 2.9773, 7.7779", \
+                        "0.24149, 0.27606, 0.36114, 0.57010, 1.1888, 2.9772, 7.7778");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.018163, 0.023070, 0.036058, 0.070700, 0.16356, 0.41201, 1.0757", \
-                        "0.017808, 0.022818, 0.035948, 0.070672, 0.16354, 0.41202, 1.0758", \
-                        "0.020234, 0.024414, 0.036241, 0.070597, 0.16357, 0.41208, 1.0760", \
-                        "0.031813, 0.036285, 0.046171, 0.074285, 0.16355, 0.41206, 1.0758", \
-                        "0.053358, 0.060182, 0.074974, 0.10386, 0.17505, 0.41210, 1.0759", \
-                        "0.094462, 0.10536, 0.12805, 0.17092, 0.24708, 0.43596, 1.0759", \
-                        "0.17436, 0.19171, 0.22854, 0.29428, 0.40750, 0.60073, 1.1177");
+                    values ("0.022680, 0.028195, 0.042866, 0.081969, 0.18619, 0.46331, 1.2011", \
+                        "0.022373, 0.027980, 0.042819, 0.082005, 0.18618, 0.46332, 1.2012", \
+                        "0.024134, 0.028953, 0.042898, 0.082040, 0.18626, 0.46338, 1.2012", \
+                        "0.036268, 0.040880, 0.051674, 0.084645, 0.18633, 0.46338, 1.2014", \
+                        "0.060359, 0.067189, 0.082097, 0.11251, 0.19511, 0.46336, 1.2011", \
+                        "0.10564, 0.11612, 0.13857, 0.18272, 0.26362, 0.48209, 1.2013", \
+                        "0.19236, 0.20932, 0.24423, 0.31076, 0.42841, 0.63670, 1.2329");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v00") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0043655;
-            rise_capacitance : 0.0043682;
-            fall_capacitance : 0.0043628;
+            capacitance : 0.0044041;
+            rise_capacitance : 0.0044053;
+            fall_capacitance : 0.0044030;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v00") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021378;
-            rise_capacitance : 0.0021333;
-            fall_capacitance : 0.0021423;
+            capacitance : 0.0022512;
+            rise_capacitance : 0.0022461;
+            fall_capacitance : 0.0022562;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.040998;
+            max_capacitance : 0.038164;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.27144, 0.29695, 0.35725, 0.50946, 0.90870, 1.9673, 4.7889", \
-                        "0.27878, 0.30432, 0.36463, 0.51689, 0.91606, 1.9747, 4.7964", \
-                        "0.29642, 0.32190, 0.38215, 0.53442, 0.93365, 1.9923, 4.8139", \
-                        "0.33910, 0.36459, 0.42479, 0.57688, 0.97608, 2.0349, 4.8565", \
-                        "0.44371, 0.46910, 0.52910, 0.68064, 1.0796, 2.1387, 4.9608", \
-                        "0.70298, 0.72801, 0.78740, 0.93808, 1.3365, 2.3961, 5.2190", \
-                        "1.3279, 1.3529, 1.4118, 1.5612, 1.9581, 3.0171, 5.8409");
+                    values ("0.28098, 0.30556, 0.36623, 0.52358, 0.93653, 2.0321, 4.9535", \
+                        "0.28875, 0.31335, 0.37399, 0.53137, 0.94435, 2.0400, 4.9613", \
+                        "0.30674, 0.33130, 0.39199, 0.54936, 0.96240, 2.0581, 4.9793", \
+                        "0.34958, 0.37413, 0.43465, 0.59190, 1.0050, 2.1009, 5.0222", \
+                        "0.45330, 0.47781, 0.53805, 0.69478, 1.1078, 2.2040, 5.1257", \
+                        "0.70776, 0.73189, 0.79161, 0.94764, 1.3602, 2.4569, 5.3795", \
+                        "1.3164, 1.3404, 1.3996, 1.5545, 1.9659, 3.0622, 5.9855");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.96463, 0.97627, 1.0012, 1.0503, 1.1481, 1.3689, 1.9395", \
-                        "0.96857, 0.98020, 1.0052, 1.0543, 1.1520, 1.3729, 1.9436", \
-                        "0.97987, 0.99161, 1.0166, 1.0657, 1.1635, 1.3845, 1.9550", \
-                        "1.0128, 1.0245, 1.0494, 1.0984, 1.1960, 1.4171, 1.9875", \
-                        "1.1021, 1.1138, 1.1386, 1.1876, 1.2850, 1.5059, 2.0763", \
-                        "1.3237, 1.3353, 1.3601, 1.4090, 1.5065, 1.7276, 2.2975", \
-                        "1.8488, 1.8603, 1.8851, 1.9341, 2.0319, 2.2532, 2.8234");
+                    values ("0.90222, 0.91340, 0.93804, 0.98799, 1.0902, 1.3266, 1.9404", \
+                        "0.90626, 0.91758, 0.94223, 0.99218, 1.0944, 1.3308, 1.9447", \
+                        "0.91809, 0.92933, 0.95403, 1.0040, 1.1062, 1.3426, 1.9565", \
+                        "0.95179, 0.96310, 0.98767, 1.0376, 1.1397, 1.3762, 1.9901", \
+                        "1.0418, 1.0530, 1.0776, 1.1274, 1.2294, 1.4657, 2.0793", \
+                        "1.2633, 1.2745, 1.2990, 1.3488, 1.4510, 1.6873, 2.3007", \
+                        "1.7874, 1.7986, 1.8232, 1.8730, 1.9754, 2.2118, 2.8254");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11890, 0.14187, 0.20714, 0.40081, 0.93815, 2.3783, 6.2244", \
-                        "0.11881, 0.14185, 0.20702, 0.40079, 0.93823, 2.3784, 6.2244", \
-                        "0.11908, 0.14183, 0.20717, 0.40083, 0.93821, 2.3783, 6.2245", \
-                        "0.11908, 0.14145, 0.20705, 0.40088, 0.93822, 2.3783, 6.2245", \
-                        "0.11881, 0.14182, 0.20705, 0.40085, 0.93825, 2.3784, 6.2245", \
-                        "0.11912, 0.14226, 0.20755, 0.40085, 0.93821, 2.3784, 6.2244", \
-                        "0.12321, 0.14485, 0.20857, 0.40149, 0.93834, 2.3783, 6.2244");
+                    values ("0.12738, 0.15197, 0.22316, 0.42804, 0.98714, 2.4826, 6.4765", \
+                        "0.12733, 0.15169, 0.22303, 0.42804, 0.98716, 2.4826, 6.4764", \
+                        "0.12726, 0.15153, 0.22312, 0.42804, 0.98718, 2.4826, 6.4764", \
+                        "0.12738, 0.15171, 0.22303, 0.42801, 0.98710, 2.4826, 6.4765", \
+                        "0.12732, 0.15174, 0.22304, 0.42805, 0.98718, 2.4826, 6.4765", \
+                        "0.12699, 0.15144, 0.22333, 0.42820, 0.98718, 2.4826, 6.4764", \
+                        "0.12958, 0.15347, 0.22402, 0.42848, 0.98734, 2.4827, 6.4766");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052640, 0.059720, 0.076624, 0.11606, 0.21448, 0.48550, 1.2421", \
-                        "0.052648, 0.059795, 0.076613, 0.11605, 0.21448, 0.48551, 1.2417", \
-                        "0.052585, 0.059743, 0.076652, 0.11610, 0.21455, 0.48552, 1.2422", \
-                        "0.052588, 0.059689, 0.076649, 0.11608, 0.21451, 0.48551, 1.2420", \
-                        "0.052603, 0.059695, 0.076608, 0.11612, 0.21450, 0.48539, 1.2417", \
-                        "0.052616, 0.059776, 0.076630, 0.11617, 0.21454, 0.48546, 1.2421", \
-                        "0.052649, 0.059776, 0.076600, 0.11621, 0.21458, 0.48551, 1.2422");
+                    values ("0.056824, 0.064019, 0.081845, 0.12450, 0.23284, 0.53192, 1.3619", \
+                        "0.056715, 0.064004, 0.081888, 0.12446, 0.23283, 0.53185, 1.3619", \
+                        "0.056798, 0.064054, 0.081863, 0.12448, 0.23283, 0.53211, 1.3614", \
+                        "0.056824, 0.064106, 0.081875, 0.12449, 0.23286, 0.53202, 1.3617", \
+                        "0.056828, 0.064147, 0.081871, 0.12448, 0.23285, 0.53195, 1.3617", \
+                        "0.056837, 0.064080, 0.081882, 0.12456, 0.23286, 0.53195, 1.3618", \
+                        "0.056857, 0.064037, 0.081919, 0.12453, 0.23291, 0.53185, 1.3622");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029053, 0.030106, 0.033004, 0.040744, 0.061276, 0.11494, 0.24925", \
-                        "0.028983, 0.030036, 0.032935, 0.040694, 0.061221, 0.11492, 0.24920", \
-                        "0.028909, 0.029973, 0.032855, 0.040613, 0.061161, 0.11481, 0.24916", \
-                        "0.029009, 0.030063, 0.032949, 0.040715, 0.061247, 0.11492, 0.24933", \
-                        "0.029864, 0.030909, 0.033793, 0.041524, 0.062058, 0.11578, 0.25033", \
-                        "0.033831, 0.034873, 0.037712, 0.045385, 0.065889, 0.11969, 0.25447", \
-                        "0.046327, 0.047349, 0.050157, 0.057768, 0.078190, 0.13201, 0.26716");
+                    values ("0.026076, 0.027163, 0.030089, 0.037846, 0.058351, 0.11160, 0.24314", \
+                        "0.026014, 0.027101, 0.030023, 0.037784, 0.058288, 0.11155, 0.24310", \
+                        "0.025946, 0.027032, 0.029959, 0.037719, 0.058230, 0.11150, 0.24308", \
+                        "0.026052, 0.027140, 0.030051, 0.037811, 0.058328, 0.11163, 0.24327", \
+                        "0.026845, 0.027929, 0.030820, 0.038571, 0.059078, 0.11244, 0.24424", \
+                        "0.030277, 0.031345, 0.034216, 0.041914, 0.062402, 0.11586, 0.24793", \
+                        "0.040911, 0.041973, 0.044822, 0.052459, 0.072889, 0.12641, 0.25895");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039778, 0.038812, 0.036154, 0.028840, 0.0087121, -0.045623, -0.19074", \
-                        "0.039506, 0.038543, 0.035880, 0.028562, 0.0084317, -0.045920, -0.19093", \
-                        "0.039016, 0.038039, 0.035382, 0.028073, 0.0079438, -0.046376, -0.19150", \
-                        "0.038349, 0.037370, 0.034718, 0.027385, 0.0072412, -0.047056, -0.19218", \
-                        "0.037663, 0.036690, 0.034026, 0.026680, 0.0065380, -0.047748, -0.19288", \
-                        "0.037092, 0.036124, 0.033451, 0.026096, 0.0059335, -0.048312, -0.19346", \
-                        "0.036666, 0.035673, 0.033008, 0.025667, 0.0055363, -0.048709, -0.19383");
+                    values ("0.034923, 0.033929, 0.031242, 0.023859, 0.0036845, -0.050624, -0.19577", \
+                        "0.034671, 0.033681, 0.030994, 0.023611, 0.0034322, -0.050870, -0.19601", \
+                        "0.034237, 0.033248, 0.030563, 0.023180, 0.0030037, -0.051299, -0.19644", \
+                        "0.033654, 0.032668, 0.029973, 0.022582, 0.0023909, -0.051896, -0.19702", \
+                        "0.033056, 0.032063, 0.029368, 0.021965, 0.0017789, -0.052503, -0.19764", \
+                        "0.032553, 0.031564, 0.028859, 0.021456, 0.0012783, -0.053000, -0.19813", \
+                        "0.032257, 0.031256, 0.028562, 0.021157, 0.00099409, -0.053278, -0.19840");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.27144, 0.29695, 0.35725, 0.50946, 0.90870, 1.9673, 4.7889", \
-                        "0.27878, 0.30432, 0.36463, 0.51689, 0.91606, 1.9747, 4.7964", \
-                        "0.29642, 0.32190, 0.38215, 0.53442, 0.93365, 1.9923, 4.8139", \
-                        "0.33910, 0.36459, 0.42479, 0.57688, 0.97608, 2.0349, 4.8565", \
-                        "0.44371, 0.46910, 0.52910, 0.68064, 1.0796, 2.1387, 4.9608", \
-                        "0.70298, 0.72801, 0.78740, 0.93808, 1.3365, 2.3961, 5.2190", \
-                        "1.3279, 1.3529, 1.4118, 1.5612, 1.9581, 3.0171, 5.8409");
+                    values ("0.28098, 0.30556, 0.36623, 0.52358, 0.93653, 2.0321, 4.9535", \
+                        "0.28875, 0.31335, 0.37399, 0.53137, 0.94435, 2.0400, 4.9613", \
+                        "0.30674, 0.33130, 0.39199, 0.54936, 0.96240, 2.0581, 4.9793", \
+                        "0.34958, 0.37413, 0.43465, 0.59190, 1.0050, 2.1009, 5.0222", \
+                        "0.45330, 0.47781, 0.53805, 0.69478, 1.1078, 2.2040, 5.1257", \
+                        "0.70776, 0.73189, 0.79161, 0.94764, 1.3602, 2.4569, 5.3795", \
+                        "1.3164, 1.3404, 1.3996, 1.5545, 1.9659, 3.0622, 5.9855");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.96463, 0.97627, 1.0012, 1.0503, 1.1481, 1.3689, 1.9395", \
-                        "0.96857, 0.98020, 1.0052, 1.0543, 1.1520, 1.3729, 1.9436", \
-                        "0.97987, 0.99161, 1.0166, 1.0657, 1.1635, 1.3845, 1.9550", \
-                        "1.0128, 1.0245, 1.0494, 1.0984, 1.1960, 1.4171, 1.9875", \
-                        "1.1021, 1.1138, 1.1386, 1.1876, 1.2850, 1.5059, 2.0763", \
-                        "1.3237, 1.3353, 1.3601, 1.4090, 1.5065, 1.7276, 2.2975", \
-                        "1.8488, 1.8603, 1.8851, 1.9341, 2.0319, 2.2532, 2.8234");
+                    values ("0.90222, 0.91340, 0.93804, 0.98799, 1.0902, 1.3266, 1.9404", \
+                        "0.90626, 0.91758, 0.94223, 0.99218, 1.0944, 1.3308, 1.9447", \
+                        "0.91809, 0.92933, 0.95403, 1.0040, 1.1062, 1.3426, 1.9565", \
+                        "0.95179, 0.96310, 0.98767, 1.0376, 1.1397, 1.3762, 1.9901", \
+                        "1.0418, 1.0530, 1.0776, 1.1274, 1.2294, 1.4657, 2.0793", \
+                        "1.2633, 1.2745, 1.2990, 1.3488, 1.4510, 1.6873, 2.3007", \
+                        "1.7874, 1.7986, 1.8232, 1.8730, 1.9754, 2.2118, 2.8254");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11890, 0.14187, 0.20714, 0.40081, 0.93815, 2.3783, 6.2244", \
-                        "0.11881, 0.14185, 0.20702, 0.40079, 0.93823, 2.3784, 6.2244", \
-                        "0.11908, 0.14183, 0.20717, 0.40083, 0.93821, 2.3783, 6.2245", \
-                        "0.11908, 0.14145, 0.20705, 0.40088, 0.93822, 2.3783, 6.2245", \
-                        "0.11881, 0.14182, 0.20705, 0.40085, 0.93825, 2.3784, 6.2245", \
-                        "0.11912, 0.14226, 0.20755, 0.40085, 0.93821, 2.3784, 6.2244", \
-                        "0.12321, 0.14485, 0.20857, 0.40149, 0.93834, 2.3783, 6.2244");
+                    values ("0.12738, 0.15197, 0.22316, 0.42804, 0.98714, 2.4826, 6.4765", \
+                        "0.12733, 0.15169, 0.22303, 0.42804, 0.98716, 2.4826, 6.4764", \
+                        "0.12726, 0.15153, 0.22312, 0.42804, 0.98718, 2.4826, 6.4764", \
+                        "0.12738, 0.15171, 0.22303, 0.42801, 0.98710, 2.4826, 6.4765", \
+                        "0.12732, 0.15174, 0.22304, 0.42805, 0.98718, 2.4826, 6.4765", \
+                        "0.12699, 0.15144, 0.22333, 0.42820, 0.98718, 2.4826, 6.4764", \
+                        "0.12958, 0.15347, 0.22402, 0.42848, 0.98734, 2.4827, 6.4766");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052640, 0.059720, 0.076624, 0.11606, 0.21448, 0.48550, 1.2421", \
-                        "0.052648, 0.059795, 0.076613, 0.11605, 0.21448, 0.48551, 1.2417", \
-                        "0.052585, 0.059743, 0.076652, 0.11610, 0.21455, 0.48552, 1.2422", \
-                        "0.052588, 0.059689, 0.076649, 0.11608, 0.21451, 0.48551, 1.2420", \
-                        "0.052603, 0.059695, 0.076608, 0.11612, 0.21450, 0.48539, 1.2417", \
-                        "0.052616, 0.059776, 0.076630, 0.11617, 0.21454, 0.48546, 1.2421", \
-                        "0.052649, 0.059776, 0.076600, 0.11621, 0.21458, 0.48551, 1.2422");
+                    values ("0.056824, 0.064019, 0.081845, 0.12450, 0.23284, 0.53192, 1.3619", \
+                        "0.056715, 0.064004, 0.081888, 0.12446, 0.23283, 0.53185, 1.3619", \
+                        "0.056798, 0.064054, 0.081863, 0.12448, 0.23283, 0.53211, 1.3614", \
+                        "0.056824, 0.064106, 0.081875, 0.12449, 0.23286, 0.53202, 1.3617", \
+                        "0.056828, 0.064147, 0.081871, 0.12448, 0.23285, 0.53195, 1.3617", \
+                        "0.056837, 0.064080, 0.081882, 0.12456, 0.23286, 0.53195, 1.3618", \
+                        "0.056857, 0.064037, 0.081919, 0.12453, 0.23291, 0.53185, 1.3622");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10940, 0.13115, 0.18779, 0.33690, 0.73301, 1.7895, 4.6101", \
-                        "0.11346, 0.13538, 0.19252, 0.34235, 0.73899, 1.7957, 4.6164", \
-                        "0.12549, 0.14727, 0.20458, 0.35508, 0.75254, 1.8098, 4.6307", \
-                        "0.15333, 0.17483, 0.23174, 0.38220, 0.78041, 1.8386, 4.6600", \
-                        "0.21025, 0.23424, 0.29154, 0.44152, 0.83973, 1.8987, 4.7210", \
-                        "0.30480, 0.33795, 0.41372, 0.57785, 0.97611, 2.0354, 4.8587", \
-                        "0.45088, 0.50380, 0.61815, 0.84459, 1.2914, 2.3518, 5.1759");
+                    values ("0.12325, 0.14582, 0.20477, 0.35942, 0.76974, 1.8637, 4.7843", \
+                        "0.12718, 0.15002, 0.20948, 0.36485, 0.77564, 1.8699, 4.7905", \
+                        "0.13885, 0.16163, 0.22138, 0.37749, 0.78909, 1.8838, 4.8046", \
+                        "0.16639, 0.18889, 0.24820, 0.40442, 0.81690, 1.9124, 4.8338", \
+                        "0.22459, 0.24839, 0.30752, 0.46315, 0.87581, 1.9724, 4.8945", \
+                        "0.32321, 0.35594, 0.43186, 0.59870, 1.0112, 2.1082, 5.0315", \
+                        "0.47956, 0.53037, 0.64237, 0.86937, 1.3249, 2.4228, 5.3470");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026358, 0.031143, 0.043282, 0.074240, 0.15498, 0.36891, 0.93903", \
-                        "0.031654, 0.036425, 0.048561, 0.079533, 0.16028, 0.37421, 0.94434", \
-                        "0.044554, 0.049107, 0.061092, 0.092060, 0.17283, 0.38676, 0.95687", \
-                        "0.067482, 0.074412, 0.089722, 0.12138, 0.20208, 0.41600, 0.98599", \
-                        "0.099791, 0.11085, 0.13525, 0.18297, 0.27004, 0.48373, 1.0535", \
-                        "0.14052, 0.15829, 0.19780, 0.27464, 0.40938, 0.64059, 1.2098", \
-                        "0.17831, 0.20749, 0.27184, 0.39736, 0.61504, 0.96908, 1.5717");
+                    values ("0.030385, 0.035564, 0.048738, 0.082331, 0.16985, 0.40133, 1.0173", \
+                        "0.035618, 0.040801, 0.053998, 0.087630, 0.17517, 0.40667, 1.0226", \
+                        "0.048379, 0.053404, 0.066498, 0.10017, 0.18777, 0.41922, 1.0353", \
+                        "0.073467, 0.080346, 0.095807, 0.12941, 0.21700, 0.44847, 1.0644", \
+                        "0.10934, 0.12027, 0.14458, 0.19300, 0.28457, 0.51580, 1.1315", \
+                        "0.15565, 0.17307, 0.21221, 0.28959, 0.42732, 0.67155, 1.2867", \
+                        "0.20199, 0.23023, 0.29349, 0.41921, 0.64109, 1.0058, 1.6457");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091844, 0.12045, 0.19634, 0.39849, 0.93803, 2.3783, 6.2244", \
-                        "0.091857, 0.12029, 0.19639, 0.39848, 0.93799, 2.3784, 6.2244", \
-                        "0.091778, 0.12035, 0.19640, 0.39855, 0.93803, 2.3783, 6.2245", \
-                        "0.092079, 0.12036, 0.19617, 0.39850, 0.93804, 2.3783, 6.2244", \
-                        "0.10584, 0.13076, 0.20068, 0.39861, 0.93797, 2.3784, 6.2245", \
-                        "0.15223, 0.17874, 0.24482, 0.41917, 0.93807, 2.3784, 6.2245", \
-                        "0.25167, 0.28391, 0.35978, 0.53587, 0.99118, 2.3784, 6.2246");
+                    values ("0.10876, 0.13821, 0.21698, 0.42687, 0.98702, 2.4826, 6.4765", \
+                        "0.10865, 0.13841, 0.21712, 0.42698, 0.98701, 2.4825, 6.4765", \
+                        "0.10868, 0.13818, 0.21709, 0.42689, 0.98694, 2.4826, 6.4764", \
+                        "0.10858, 0.13828, 0.21695, 0.42698, 0.98703, 2.4826, 6.4765", \
+                        "0.12065, 0.14713, 0.22045, 0.42695, 0.98703, 2.4826, 6.4765", \
+                        "0.16890, 0.19550, 0.26195, 0.44529, 0.98701, 2.4826, 6.4765", \
+                        "0.27178, 0.30327, 0.37935, 0.55945, 1.0359, 2.4827, 6.4766");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022441, 0.028117, 0.043186, 0.083132, 0.19018, 0.47639, 1.2403", \
-                        "0.022184, 0.027938, 0.043091, 0.083145, 0.19016, 0.47635, 1.2400", \
-                        "0.024222, 0.029144, 0.043210, 0.083098, 0.19013, 0.47634, 1.2401", \
-                        "0.037072, 0.041946, 0.053037, 0.086415, 0.19015, 0.47635, 1.2403", \
-                        "0.061562, 0.068766, 0.084696, 0.11665, 0.20072, 0.47634, 1.2405", \
-                        "0.10596, 0.11757, 0.14212, 0.18898, 0.27483, 0.49836, 1.2404", \
-                        "0.18755, 0.20689, 0.24630, 0.31907, 0.44581, 0.66568, 1.2778");
+                    values ("0.027577, 0.033982, 0.050643, 0.095198, 0.21370, 0.52838, 1.3678", \
+                        "0.027337, 0.033770, 0.050592, 0.095215, 0.21374, 0.52849, 1.3677", \
+                        "0.028773, 0.034454, 0.050462, 0.095255, 0.21378, 0.52879, 1.3676", \
+                        "0.041832, 0.046846, 0.059287, 0.097449, 0.21381, 0.52844, 1.3674", \
+                        "0.068511, 0.075756, 0.091914, 0.12579, 0.22163, 0.52880, 1.3680", \
+                        "0.11726, 0.12851, 0.15280, 0.20073, 0.29160, 0.54596, 1.3680", \
+                        "0.20597, 0.22381, 0.26237, 0.33583, 0.46694, 0.70424, 1.3964");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0084918, 0.0095829, 0.012496, 0.020169, 0.040549, 0.094213, 0.22912", \
-                        "0.0083365, 0.0094707, 0.012408, 0.020117, 0.040525, 0.094208, 0.22910", \
-                        "0.0082185, 0.0093335, 0.012277, 0.020024, 0.040475, 0.094218, 0.22922", \
-                        "0.0081195, 0.0092235, 0.012136, 0.019890, 0.040383, 0.094173, 0.22928", \
-                        "0.0080584, 0.0091485, 0.012047, 0.019762, 0.040250, 0.094135, 0.22954", \
-                        "0.0080252, 0.0091085, 0.011994, 0.019673, 0.040123, 0.094107, 0.23013", \
-                        "0.0081973, 0.0092500, 0.012083, 0.019701, 0.040085, 0.094174, 0.23141");
+                    values ("0.0094875, 0.010591, 0.013493, 0.021155, 0.041525, 0.094875, 0.22708", \
+                        "0.0093612, 0.010480, 0.013411, 0.021109, 0.041503, 0.094871, 0.22710", \
+                        "0.0092278, 0.010341, 0.013284, 0.021022, 0.041459, 0.094863, 0.22715", \
+                        "0.0091208, 0.010224, 0.013148, 0.020892, 0.041375, 0.094850, 0.22728", \
+                        "0.0090515, 0.010139, 0.013042, 0.020755, 0.041246, 0.094837, 0.22761", \
+                        "0.0090094, 0.010092, 0.012977, 0.020662, 0.041115, 0.094854, 0.22835", \
+                        "0.0091735, 0.010228, 0.013060, 0.020681, 0.041067, 0.094989, 0.22994");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00075420, -0.00030900, -0.0031467, -0.010773, -0.031115, -0.085448, -0.23056", \
-                        "0.00068098, -0.00037903, -0.0032224, -0.010834, -0.031174, -0.085506, -0.23063", \
-                        "0.00057015, -0.00048089, -0.0033066, -0.010899, -0.031222, -0.085535, -0.23071", \
-                        "0.00044196, -0.00059906, -0.0034018, -0.010963, -0.031259, -0.085569, -0.23069", \
-                        "0.00033922, -0.00070465, -0.0035061, -0.011042, -0.031311, -0.085600, -0.23070", \
-                        "0.00041826, -0.00065142, -0.0034955, -0.011073, -0.031349, -0.085625, -0.23071", \
-                        "0.00098383, -0.00012936, -0.0030668, -0.010797, -0.031213, -0.085563, -0.23068");
+                    values ("0.00073407, -0.00033219, -0.0031821, -0.010798, -0.031142, -0.085476, -0.23059", \
+                        "0.00065956, -0.00040219, -0.0032456, -0.010855, -0.031195, -0.085529, -0.23065", \
+                        "0.00055758, -0.00049535, -0.0033230, -0.010916, -0.031244, -0.085572, -0.23069", \
+                        "0.00042470, -0.00061556, -0.0034212, -0.010984, -0.031289, -0.085603, -0.23071", \
+                        "0.00031959, -0.00072548, -0.0035273, -0.011067, -0.031337, -0.085630, -0.23073", \
+                        "0.00038246, -0.00068499, -0.0035277, -0.011101, -0.031375, -0.085651, -0.23074", \
+                        "0.00092002, -0.00018912, -0.0031199, -0.010840, -0.031248, -0.085594, -0.23071");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10940, 0.13115, 0.18779, 0.33690, 0.73301, 1.7895, 4.6101", \
-                        "0.11346, 0.13538, 0.19252, 0.34235, 0.73899, 1.7957, 4.6164", \
-                        "0.12549, 0.14727, 0.20458, 0.35508, 0.75254, 1.8098, 4.6307", \
-                        "0.15333, 0.17483, 0.23174, 0.38220, 0.78041, 1.8386, 4.6600", \
-                        "0.21025, 0.23424, 0.29154, 0.44152, 0.83973, 1.8987, 4.7210", \
-                        "0.30480, 0.33795, 0.41372, 0.57785, 0.97611, 2.0354, 4.8587", \
-                        "0.45088, 0.50380, 0.61815, 0.84459, 1.2914, 2.3518, 5.1759");
+                    values ("0.12325, 0.14582, 0.20477, 0.35942, 0.76974, 1.8637, 4.7843", \
+                        "0.12718, 0.15002, 0.20948, 0.36485, 0.77564, 1.8699, 4.7905", \
+                        "0.13885, 0.16163, 0.22138, 0.37749, 0.78909, 1.8838, 4.8046", \
+                        "0.16639, 0.18889, 0.24820, 0.40442, 0.81690, 1.9124, 4.8338", \
+                        "0.22459, 0.24839, 0.30752, 0.46315, 0.87581, 1.9724, 4.8945", \
+                        "0.32321, 0.35594, 0.43186, 0.59870, 1.0112, 2.1082, 5.0315", \
+                        "0.47956, 0.53037, 0.64237, 0.86937, 1.3249, 2.4228, 5.3470");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026358, 0.031143, 0.043282, 0.074240, 0.15498, 0.36891, 0.93903", \
-                        "0.031654, 0.036425, 0.048561, 0.079533, 0.16028, 0.37421, 0.94434", \
-                        "0.044554, 0.049107, 0.061092, 0.092060, 0.17283, 0.38676, 0.95687", \
-                        "0.067482, 0.074412, 0.089722, 0.12138, 0.20208, 0.41600, 0.98599", \
-                        "0.099791, 0.11085, 0.13525, 0.18297, 0.27004, 0.48373, 1.0535", \
-                        "0.14052, 0.15829, 0.19780, 0.27464, 0.40938, 0.64059, 1.2098", \
-                        "0.17831, 0.20749, 0.27184, 0.39736, 0.61504, 0.96908, 1.5717");
+                    values ("0.030385, 0.035564, 0.048738, 0.082331, 0.16985, 0.40133, 1.0173", \
+                        "0.035618, 0.040801, 0.053998, 0.087630, 0.17517, 0.40667, 1.0226", \
+                        "0.048379, 0.053404, 0.066498, 0.10017, 0.18777, 0.41922, 1.0353", \
+                        "0.073467, 0.080346, 0.095807, 0.12941, 0.21700, 0.44847, 1.0644", \
+                        "0.10934, 0.12027, 0.14458, 0.19300, 0.28457, 0.51580, 1.1315", \
+                        "0.15565, 0.17307, 0.21221, 0.28959, 0.42732, 0.67155, 1.2867", \
+                        "0.20199, 0.23023, 0.29349, 0.41921, 0.64109, 1.0058, 1.6457");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091844, 0.12045, 0.19634, 0.39849, 0.93803, 2.3783, 6.2244", \
-                        "0.091857, 0.12029, 0.19639, 0.39848, 0.93799, 2.3784, 6.2244", \
-                        "0.091778, 0.12035, 0.19640, 0.39855, 0.93803, 2.3783, 6.2245", \
-                        "0.092079, 0.12036, 0.19617, 0.39850, 0.93804, 2.3783, 6.2244", \
-                        "0.10584, 0.13076, 0.20068, 0.39861, 0.93797, 2.3784, 6.2245", \
-                        "0.15223, 0.17874, 0.24482, 0.41917, 0.93807, 2.3784, 6.2245", \
-                        "0.25167, 0.28391, 0.35978, 0.53587, 0.99118, 2.3784, 6.2246");
+                    values ("0.10876, 0.13821, 0.21698, 0.42687, 0.98702, 2.4826, 6.4765", \
+                        "0.10865, 0.13841, 0.21712, 0.42698, 0.98701, 2.4825, 6.4765", \
+                        "0.10868, 0.13818, 0.21709, 0.42689, 0.98694, 2.4826, 6.4764", \
+                        "0.10858, 0.13828, 0.21695, 0.42698, 0.98703, 2.4826, 6.4765", \
+                        "0.12065, 0.14713, 0.22045, 0.42695, 0.98703, 2.4826, 6.4765", \
+                        "0.16890, 0.19550, 0.26195, 0.44529, 0.98701, 2.4826, 6.4765", \
+                        "0.27178, 0.30327, 0.37935, 0.55945, 1.0359, 2.4827, 6.4766");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022441, 0.028117, 0.043186, 0.083132, 0.19018, 0.47639, 1.2403", \
-                        "0.022184, 0.027938, 0.043091, 0.083145, 0.19016, 0.47635, 1.2400", \
-                        "0.024222, 0.029144, 0.043210, 0.083098, 0.19013, 0.47634, 1.2401", \
-                        "0.037072, 0.041946, 0.053037, 0.086415, 0.19015, 0.47635, 1.2403", \
-                        "0.061562, 0.068766, 0.084696, 0.11665, 0.20072, 0.47634, 1.2405", \
-                        "0.10596, 0.11757, 0.14212, 0.18898, 0.27483, 0.49836, 1.2404", \
-                        "0.18755, 0.20689, 0.24630, 0.31907, 0.44581, 0.66568, 1.2778");
+                    values ("0.027577, 0.033982, 0.050643, 0.095198, 0.21370, 0.52838, 1.3678", \
+                        "0.027337, 0.033770, 0.050592, 0.095215, 0.21374, 0.52849, 1.3677", \
+                        "0.028773, 0.034454, 0.050462, 0.095255, 0.21378, 0.52879, 1.3676", \
+                        "0.041832, 0.046846, 0.059287, 0.097449, 0.21381, 0.52844, 1.3674", \
+                        "0.068511, 0.075756, 0.091914, 0.12579, 0.22163, 0.52880, 1.3680", \
+                        "0.11726, 0.12851, 0.15280, 0.20073, 0.29160, 0.54596, 1.3680", \
+                        "0.20597, 0.22381, 0.26237, 0.33583, 0.46694, 0.70424, 1.3964");
                 }
             }
         }

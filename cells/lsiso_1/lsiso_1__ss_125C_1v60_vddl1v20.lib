@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v20") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0044636;
-            rise_capacitance : 0.0044654;
-            fall_capacitance : 0.0044619;
+            capacitance : 0.0045079;
+            rise_capacitance : 0.0045082;
+            fall_capacitance : 0.0045076;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v20") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021390;
-            rise_capacitance : 0.0021338;
-            fall_capacitance : 0.0021442;
+            capacitance : 0.0022512;
+            rise_capacitance : 0.0022462;
+            fall_capacitance : 0.0022562;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.041015;
+            max_capacitance : 0.038176;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15281, 0.17632, 0.23563, 0.38768, 0.78562, 1.8430, 4.6639", \
-                        "0.15966, 0.18313, 0.24242, 0.39451, 0.79246, 1.8498, 4.6707", \
-                        "0.17574, 0.19912, 0.25828, 0.41034, 0.80848, 1.8659, 4.6869", \
-                        "0.21396, 0.23714, 0.29590, 0.44783, 0.84641, 1.9044, 4.7256", \
-                        "0.30441, 0.32724, 0.38563, 0.53727, 0.93633, 1.9952, 4.8171", \
-                        "0.50196, 0.52476, 0.58256, 0.73338, 1.1322, 2.1917, 5.0145", \
-                        "0.92743, 0.95114, 1.0090, 1.1586, 1.5560, 2.6154, 5.4390");
+                    values ("0.16448, 0.18801, 0.24842, 0.40524, 0.81677, 1.9113, 4.8321", \
+                        "0.17137, 0.19496, 0.25540, 0.41230, 0.82385, 1.9184, 4.8391", \
+                        "0.18739, 0.21095, 0.27132, 0.42834, 0.84011, 1.9347, 4.8554", \
+                        "0.22542, 0.24879, 0.30879, 0.46589, 0.87822, 1.9733, 4.8942", \
+                        "0.31566, 0.33877, 0.39841, 0.55534, 0.96829, 2.0643, 4.9857", \
+                        "0.51213, 0.53512, 0.59428, 0.75058, 1.1634, 2.2601, 5.1824", \
+                        "0.92579, 0.94914, 1.0081, 1.1634, 1.5752, 2.6719, 5.5949");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.53363, 0.54526, 0.57009, 0.61895, 0.71649, 0.93769, 1.5082", \
-                        "0.53670, 0.54837, 0.57321, 0.62208, 0.71961, 0.94086, 1.5114", \
-                        "0.54771, 0.55931, 0.58414, 0.63299, 0.73055, 0.95179, 1.5223", \
-                        "0.58114, 0.59268, 0.61744, 0.66623, 0.76376, 0.98501, 1.5555", \
-                        "0.66848, 0.68006, 0.70474, 0.75347, 0.85093, 1.0721, 1.6426", \
-                        "0.87695, 0.88847, 0.91321, 0.96193, 1.0594, 1.2806, 1.8509", \
-                        "1.2967, 1.3084, 1.3331, 1.3819, 1.4793, 1.7006, 2.2708");
+                    values ("0.52150, 0.53264, 0.55722, 0.60701, 0.70913, 0.94559, 1.5595", \
+                        "0.52456, 0.53574, 0.56032, 0.61012, 0.71227, 0.94873, 1.5626", \
+                        "0.53544, 0.54670, 0.57129, 0.62107, 0.72322, 0.95971, 1.5736", \
+                        "0.56863, 0.57984, 0.60435, 0.65411, 0.75622, 0.99272, 1.6067", \
+                        "0.65548, 0.66663, 0.69111, 0.74076, 0.84282, 1.0793, 1.6932", \
+                        "0.86199, 0.87321, 0.89771, 0.94735, 1.0494, 1.2858, 1.8996", \
+                        "1.2678, 1.2790, 1.3036, 1.3533, 1.4554, 1.6918, 2.3054");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096444, 0.12408, 0.19828, 0.39883, 0.93750, 2.3778, 6.2238", \
-                        "0.096307, 0.12422, 0.19830, 0.39881, 0.93753, 2.3777, 6.2238", \
-                        "0.096326, 0.12409, 0.19830, 0.39884, 0.93750, 2.3778, 6.2239", \
-                        "0.096525, 0.12413, 0.19835, 0.39883, 0.93754, 2.3777, 6.2239", \
-                        "0.096704, 0.12454, 0.19878, 0.39889, 0.93752, 2.3777, 6.2239", \
-                        "0.10171, 0.12778, 0.19989, 0.39913, 0.93755, 2.3778, 6.2239", \
-                        "0.11619, 0.13847, 0.20486, 0.40007, 0.93785, 2.3779, 6.2240");
+                    values ("0.11096, 0.13978, 0.21767, 0.42707, 0.98671, 2.4821, 6.4760", \
+                        "0.11096, 0.13975, 0.21766, 0.42705, 0.98672, 2.4822, 6.4761", \
+                        "0.11103, 0.13978, 0.21762, 0.42707, 0.98666, 2.4821, 6.4760", \
+                        "0.11105, 0.13994, 0.21773, 0.42703, 0.98669, 2.4822, 6.4760", \
+                        "0.11139, 0.14018, 0.21804, 0.42714, 0.98675, 2.4822, 6.4761", \
+                        "0.11499, 0.14252, 0.21912, 0.42714, 0.98679, 2.4822, 6.4761", \
+                        "0.12566, 0.15014, 0.22203, 0.42784, 0.98714, 2.4822, 6.4762");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052357, 0.059382, 0.076320, 0.11586, 0.21438, 0.48525, 1.2421", \
-                        "0.052362, 0.059396, 0.076308, 0.11588, 0.21441, 0.48545, 1.2418", \
-                        "0.052360, 0.059390, 0.076301, 0.11592, 0.21441, 0.48532, 1.2419", \
-                        "0.052340, 0.059471, 0.076291, 0.11595, 0.21444, 0.48525, 1.2419", \
-                        "0.052360, 0.059420, 0.076376, 0.11593, 0.21445, 0.48524, 1.2418", \
-                        "0.052368, 0.059402, 0.076390, 0.11599, 0.21445, 0.48533, 1.2421", \
-                        "0.052397, 0.059627, 0.076453, 0.11602, 0.21448, 0.48524, 1.2421");
+                    values ("0.056711, 0.063904, 0.081647, 0.12438, 0.23274, 0.53210, 1.3613", \
+                        "0.056694, 0.063866, 0.081686, 0.12439, 0.23283, 0.53175, 1.3619", \
+                        "0.056669, 0.063958, 0.081730, 0.12439, 0.23284, 0.53163, 1.3619", \
+                        "0.056678, 0.063943, 0.081732, 0.12442, 0.23276, 0.53180, 1.3619", \
+                        "0.056718, 0.063907, 0.081745, 0.12443, 0.23277, 0.53209, 1.3618", \
+                        "0.056652, 0.063935, 0.081749, 0.12450, 0.23280, 0.53204, 1.3617", \
+                        "0.056843, 0.064073, 0.081805, 0.12456, 0.23281, 0.53189, 1.3619");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023153, 0.024304, 0.027289, 0.035093, 0.055571, 0.10925, 0.24399", \
-                        "0.023086, 0.024248, 0.027245, 0.035038, 0.055543, 0.10921, 0.24395", \
-                        "0.023084, 0.024226, 0.027212, 0.035008, 0.055514, 0.10921, 0.24398", \
-                        "0.023340, 0.024467, 0.027432, 0.035236, 0.055746, 0.10948, 0.24434", \
-                        "0.024925, 0.026039, 0.028990, 0.036771, 0.057314, 0.11112, 0.24617", \
-                        "0.029893, 0.030968, 0.033871, 0.041594, 0.062125, 0.11606, 0.25155", \
-                        "0.041547, 0.042581, 0.045410, 0.053041, 0.073496, 0.12758, 0.26408");
+                    values ("0.020977, 0.022115, 0.025092, 0.032840, 0.053271, 0.10660, 0.23863", \
+                        "0.020919, 0.022057, 0.025036, 0.032787, 0.053220, 0.10656, 0.23860", \
+                        "0.020898, 0.022034, 0.025007, 0.032766, 0.053208, 0.10656, 0.23863", \
+                        "0.021162, 0.022285, 0.025241, 0.033004, 0.053477, 0.10687, 0.23903", \
+                        "0.022668, 0.023776, 0.026714, 0.034476, 0.054984, 0.10847, 0.24083", \
+                        "0.027151, 0.028233, 0.031134, 0.038858, 0.059367, 0.11300, 0.24587", \
+                        "0.037114, 0.038174, 0.041037, 0.048690, 0.069142, 0.12300, 0.25707");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032910, 0.031939, 0.029304, 0.021982, 0.0018191, -0.052452, -0.19759", \
-                        "0.032497, 0.031526, 0.028886, 0.021569, 0.0014003, -0.052868, -0.19801", \
-                        "0.031894, 0.030940, 0.028287, 0.020944, 0.00081388, -0.053506, -0.19857", \
-                        "0.031299, 0.030332, 0.027681, 0.020326, 0.00016758, -0.054080, -0.19925", \
-                        "0.030835, 0.029860, 0.027200, 0.019852, -0.00031414, -0.054594, -0.19970", \
-                        "0.030714, 0.029735, 0.027085, 0.019725, -0.00043261, -0.054702, -0.19983", \
-                        "0.032261, 0.031281, 0.028625, 0.021261, 0.0010997, -0.053154, -0.19828");
+                    values ("0.029808, 0.028828, 0.026145, 0.018759, -0.0014433, -0.055738, -0.20087", \
+                        "0.029429, 0.028445, 0.025770, 0.018383, -0.0018136, -0.056105, -0.20124", \
+                        "0.028898, 0.027915, 0.025237, 0.017844, -0.0023551, -0.056641, -0.20177", \
+                        "0.028350, 0.027364, 0.024671, 0.017277, -0.0029231, -0.057208, -0.20233", \
+                        "0.027911, 0.026921, 0.024226, 0.016823, -0.0033690, -0.057655, -0.20278", \
+                        "0.027886, 0.026896, 0.024203, 0.016801, -0.0033991, -0.057684, -0.20281", \
+                        "0.029218, 0.028234, 0.025532, 0.018126, -0.0020671, -0.056347, -0.20147");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15281, 0.17632, 0.23563, 0.38768, 0.78562, 1.8430, 4.6639", \
-                        "0.15966, 0.18313, 0.24242, 0.39451, 0.79246, 1.8498, 4.6707", \
-                        "0.17574, 0.19912, 0.25828, 0.41034, 0.80848, 1.8659, 4.6869", \
-                        "0.21396, 0.23714, 0.29590, 0.44783, 0.84641, 1.9044, 4.7256", \
-                        "0.30441, 0.32724, 0.38563, 0.53727, 0.93633, 1.9952, 4.8171", \
-                        "0.50196, 0.52476, 0.58256, 0.73338, 1.1322, 2.1917, 5.0145", \
-                        "0.92743, 0.95114, 1.0090, 1.1586, 1.5560, 2.6154, 5.4390");
+                    values ("0.16448, 0.18801, 0.24842, 0.40524, 0.81677, 1.9113, 4.8321", \
+                        "0.17137, 0.19496, 0.25540, 0.41230, 0.82385, 1.9184, 4.8391", \
+                        "0.18739, 0.21095, 0.27132, 0.42834, 0.84011, 1.9347, 4.8554", \
+                        "0.22542, 0.24879, 0.30879, 0.46589, 0.87822, 1.9733, 4.8942", \
+                        "0.31566, 0.33877, 0.39841, 0.55534, 0.96829, 2.0643, 4.9857", \
+                        "0.51213, 0.53512, 0.59428, 0.75058, 1.1634, 2.2601, 5.1824", \
+                        "0.92579, 0.94914, 1.0081, 1.1634, 1.5752, 2.6719, 5.5949");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.53363, 0.54526, 0.57009, 0.61895, 0.71649, 0.93769, 1.5082", \
-                        "0.53670, 0.54837, 0.57321, 0.62208, 0.71961, 0.94086, 1.5114", \
-                        "0.54771, 0.55931, 0.58414, 0.63299, 0.73055, 0.95179, 1.5223", \
-                        "0.58114, 0.59268, 0.61744, 0.66623, 0.76376, 0.98501, 1.5555", \
-                        "0.66848, 0.68006, 0.70474, 0.75347, 0.85093, 1.0721, 1.6426", \
-                        "0.87695, 0.88847, 0.91321, 0.96193, 1.0594, 1.2806, 1.8509", \
-                        "1.2967, 1.3084, 1.3331, 1.3819, 1.4793, 1.7006, 2.2708");
+                    values ("0.52150, 0.53264, 0.55722, 0.60701, 0.70913, 0.94559, 1.5595", \
+                        "0.52456, 0.53574, 0.56032, 0.61012, 0.71227, 0.94873, 1.5626", \
+                        "0.53544, 0.54670, 0.57129, 0.62107, 0.72322, 0.95971, 1.5736", \
+                        "0.56863, 0.57984, 0.60435, 0.65411, 0.75622, 0.99272, 1.6067", \
+                        "0.65548, 0.66663, 0.69111, 0.74076, 0.84282, 1.0793, 1.6932", \
+                        "0.86199, 0.87321, 0.89771, 0.94735, 1.0494, 1.2858, 1.8996", \
+                        "1.2678, 1.2790, 1.3036, 1.3533, 1.4554, 1.6918, 2.3054");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096444, 0.12408, 0.19828, 0.39883, 0.93750, 2.3778, 6.2238", \
-                        "0.096307, 0.12422, 0.19830, 0.39881, 0.93753, 2.3777, 6.2238", \
-                        "0.096326, 0.12409, 0.19830, 0.39884, 0.93750, 2.3778, 6.2239", \
-                        "0.096525, 0.12413, 0.19835, 0.39883, 0.93754, 2.3777, 6.2239", \
-                        "0.096704, 0.12454, 0.19878, 0.39889, 0.93752, 2.3777, 6.2239", \
-                        "0.10171, 0.12778, 0.19989, 0.39913, 0.93755, 2.3778, 6.2239", \
-                        "0.11619, 0.13847, 0.20486, 0.40007, 0.93785, 2.3779, 6.2240");
+                    values ("0.11096, 0.13978, 0.21767, 0.42707, 0.98671, 2.4821, 6.4760", \
+                        "0.11096, 0.13975, 0.21766, 0.42705, 0.98672, 2.4822, 6.4761", \
+                        "0.11103, 0.13978, 0.21762, 0.42707, 0.98666, 2.4821, 6.4760", \
+                        "0.11105, 0.13994, 0.21773, 0.42703, 0.98669, 2.4822, 6.4760", \
+                        "0.11139, 0.14018, 0.21804, 0.42714, 0.98675, 2.4822, 6.4761", \
+                        "0.11499, 0.14252, 0.21912, 0.42714, 0.98679, 2.4822, 6.4761", \
+                        "0.12566, 0.15014, 0.22203, 0.42784, 0.98714, 2.4822, 6.4762");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052357, 0.059382, 0.076320, 0.11586, 0.21438, 0.48525, 1.2421", \
-                        "0.052362, 0.059396, 0.076308, 0.11588, 0.21441, 0.48545, 1.2418", \
-                        "0.052360, 0.059390, 0.076301, 0.11592, 0.21441, 0.48532, 1.2419", \
-                        "0.052340, 0.059471, 0.076291, 0.11595, 0.21444, 0.48525, 1.2419", \
-                        "0.052360, 0.059420, 0.076376, 0.11593, 0.21445, 0.48524, 1.2418", \
-                        "0.052368, 0.059402, 0.076390, 0.11599, 0.21445, 0.48533, 1.2421", \
-                        "0.052397, 0.059627, 0.076453, 0.11602, 0.21448, 0.48524, 1.2421");
+                    values ("0.056711, 0.063904, 0.081647, 0.12438, 0.23274, 0.53210, 1.3613", \
+                        "0.056694, 0.063866, 0.081686, 0.12439, 0.23283, 0.53175, 1.3619", \
+                        "0.056669, 0.063958, 0.081730, 0.12439, 0.23284, 0.53163, 1.3619", \
+                        "0.056678, 0.063943, 0.081732, 0.12442, 0.23276, 0.53180, 1.3619", \
+                        "0.056718, 0.063907, 0.081745, 0.12443, 0.23277, 0.53209, 1.3618", \
+                        "0.056652, 0.063935, 0.081749, 0.12450, 0.23280, 0.53204, 1.3617", \
+                        "0.056843, 0.064073, 0.081805, 0.12456, 0.23281, 0.53189, 1.3619");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10865, 0.13027, 0.18689, 0.33595, 0.73205, 1.7885, 4.6091", \
-                        "0.11262, 0.13453, 0.19157, 0.34138, 0.73801, 1.7947, 4.6154", \
-                        "0.12480, 0.14646, 0.20366, 0.35413, 0.75155, 1.8088, 4.6297", \
-                        "0.15267, 0.17419, 0.23096, 0.38136, 0.77957, 1.8377, 4.6591", \
-                        "0.20986, 0.23382, 0.29107, 0.44095, 0.83911, 1.8981, 4.7204", \
-                        "0.30461, 0.33774, 0.41343, 0.57747, 0.97561, 2.0349, 4.8582", \
-                        "0.45076, 0.50368, 0.61800, 0.84436, 1.2911, 2.3514, 5.1754");
+                    values ("0.12233, 0.14491, 0.20382, 0.35849, 0.76880, 1.8628, 4.7833", \
+                        "0.12628, 0.14910, 0.20854, 0.36390, 0.77470, 1.8689, 4.7896", \
+                        "0.13798, 0.16074, 0.22045, 0.37657, 0.78818, 1.8829, 4.8038", \
+                        "0.16570, 0.18807, 0.24740, 0.40365, 0.81610, 1.9117, 4.8330", \
+                        "0.22417, 0.24797, 0.30703, 0.46264, 0.87529, 1.9718, 4.8939", \
+                        "0.32302, 0.35572, 0.43159, 0.59835, 1.0108, 2.1078, 5.0310", \
+                        "0.47945, 0.53025, 0.64224, 0.86917, 1.3246, 2.4225, 5.3466");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026397, 0.031184, 0.043321, 0.074271, 0.15499, 0.36891, 0.93903", \
-                        "0.031698, 0.036468, 0.048599, 0.079562, 0.16029, 0.37423, 0.94434", \
-                        "0.044596, 0.049148, 0.061131, 0.092087, 0.17285, 0.38676, 0.95687", \
-                        "0.067541, 0.074463, 0.089770, 0.12140, 0.20209, 0.41601, 0.98595", \
-                        "0.099847, 0.11092, 0.13528, 0.18300, 0.27005, 0.48374, 1.0535", \
-                        "0.14055, 0.15834, 0.19775, 0.27467, 0.40939, 0.64059, 1.2098", \
-                        "0.17839, 0.20750, 0.27185, 0.39737, 0.61502, 0.96909, 1.5717");
+                    values ("0.030424, 0.035602, 0.048765, 0.082335, 0.16983, 0.40133, 1.0173", \
+                        "0.035661, 0.040838, 0.054024, 0.087639, 0.17517, 0.40666, 1.0226", \
+                        "0.048412, 0.053435, 0.066521, 0.10017, 0.18776, 0.41921, 1.0353", \
+                        "0.073512, 0.080368, 0.095819, 0.12942, 0.21699, 0.44846, 1.0643", \
+                        "0.10934, 0.12028, 0.14458, 0.19301, 0.28457, 0.51579, 1.1315", \
+                        "0.15563, 0.17306, 0.21221, 0.28959, 0.42732, 0.67155, 1.2867", \
+                        "0.20195, 0.23021, 0.29343, 0.41921, 0.64109, 1.0058, 1.6457");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091259, 0.11975, 0.19587, 0.39792, 0.93743, 2.3778, 6.2239", \
-                        "0.091274, 0.11984, 0.19589, 0.39787, 0.93735, 2.3778, 6.2239", \
-                        "0.091454, 0.11984, 0.19589, 0.39796, 0.93740, 2.3778, 6.2239", \
-                        "0.091705, 0.12005, 0.19592, 0.39802, 0.93746, 2.3777, 6.2239", \
-                        "0.10564, 0.13025, 0.20046, 0.39804, 0.93748, 2.3778, 6.2239", \
-                        "0.15214, 0.17860, 0.24451, 0.41862, 0.93748, 2.3778, 6.2240", \
-                        "0.25185, 0.28397, 0.35966, 0.53554, 0.99064, 2.3778, 6.2240");
+                    values ("0.10823, 0.13801, 0.21656, 0.42654, 0.98663, 2.4821, 6.4760", \
+                        "0.10816, 0.13800, 0.21679, 0.42660, 0.98659, 2.4822, 6.4760", \
+                        "0.10827, 0.13777, 0.21667, 0.42649, 0.98658, 2.4822, 6.4761", \
+                        "0.10820, 0.13766, 0.21676, 0.42648, 0.98662, 2.4822, 6.4761", \
+                        "0.12054, 0.14677, 0.22005, 0.42655, 0.98657, 2.4822, 6.4760", \
+                        "0.16884, 0.19537, 0.26176, 0.44475, 0.98658, 2.4822, 6.4761", \
+                        "0.27188, 0.30330, 0.37926, 0.55917, 1.0355, 2.4823, 6.4761");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022485, 0.028108, 0.043114, 0.083101, 0.19013, 0.47636, 1.2403", \
-                        "0.022178, 0.027931, 0.043014, 0.083103, 0.19006, 0.47615, 1.2402", \
-                        "0.024205, 0.029094, 0.043177, 0.083037, 0.19009, 0.47635, 1.2400", \
-                        "0.036946, 0.041820, 0.052951, 0.086326, 0.19010, 0.47632, 1.2405", \
-                        "0.061351, 0.068567, 0.084559, 0.11658, 0.20068, 0.47632, 1.2406", \
-                        "0.10571, 0.11733, 0.14194, 0.18887, 0.27478, 0.49834, 1.2404", \
-                        "0.18717, 0.20661, 0.24610, 0.31894, 0.44575, 0.66566, 1.2778");
+                    values ("0.027631, 0.033901, 0.050627, 0.095120, 0.21358, 0.52837, 1.3677", \
+                        "0.027349, 0.033764, 0.050541, 0.095176, 0.21368, 0.52839, 1.3676", \
+                        "0.028692, 0.034411, 0.050395, 0.095200, 0.21373, 0.52876, 1.3678", \
+                        "0.041708, 0.046701, 0.059188, 0.097345, 0.21375, 0.52846, 1.3680", \
+                        "0.068228, 0.075593, 0.091768, 0.12570, 0.22163, 0.52878, 1.3681", \
+                        "0.11702, 0.12830, 0.15264, 0.20065, 0.29156, 0.54597, 1.3679", \
+                        "0.20570, 0.22357, 0.26222, 0.33575, 0.46690, 0.70422, 1.3964");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0084516, 0.0095696, 0.012472, 0.020146, 0.040525, 0.094191, 0.22910", \
-                        "0.0083153, 0.0094476, 0.012384, 0.020094, 0.040501, 0.094186, 0.22912", \
-                        "0.0081964, 0.0093060, 0.012255, 0.020007, 0.040451, 0.094154, 0.22911", \
-                        "0.0080997, 0.0092002, 0.012129, 0.019867, 0.040360, 0.094150, 0.22926", \
-                        "0.0080347, 0.0091250, 0.012024, 0.019739, 0.040226, 0.094118, 0.22952", \
-                        "0.0080013, 0.0090847, 0.011971, 0.019650, 0.040100, 0.094084, 0.23011", \
-                        "0.0081736, 0.0092264, 0.012059, 0.019678, 0.040061, 0.094153, 0.23139");
+                    values ("0.0094647, 0.010568, 0.013470, 0.021133, 0.041502, 0.094853, 0.22707", \
+                        "0.0093391, 0.010457, 0.013388, 0.021086, 0.041481, 0.094850, 0.22709", \
+                        "0.0092054, 0.010319, 0.013262, 0.020999, 0.041437, 0.094842, 0.22714", \
+                        "0.0090981, 0.010202, 0.013125, 0.020869, 0.041353, 0.094829, 0.22727", \
+                        "0.0090284, 0.010116, 0.013019, 0.020733, 0.041223, 0.094816, 0.22759", \
+                        "0.0089858, 0.010069, 0.012955, 0.020639, 0.041092, 0.094832, 0.22833", \
+                        "0.0091507, 0.010205, 0.013037, 0.020658, 0.041044, 0.094966, 0.22992");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00077965, -0.00028691, -0.0031177, -0.010749, -0.031089, -0.085425, -0.23054", \
-                        "0.00069748, -0.00035478, -0.0031982, -0.010808, -0.031150, -0.085481, -0.23060", \
-                        "0.00060607, -0.00045566, -0.0032822, -0.010869, -0.031196, -0.085525, -0.23069", \
-                        "0.00046634, -0.00057428, -0.0033774, -0.010933, -0.031235, -0.085545, -0.23066", \
-                        "0.00036312, -0.00068072, -0.0034812, -0.011020, -0.031287, -0.085577, -0.23067", \
-                        "0.00044078, -0.00062871, -0.0034738, -0.011050, -0.031325, -0.085601, -0.23069", \
-                        "0.0010051, -0.00010697, -0.0030441, -0.010774, -0.031191, -0.085540, -0.23066");
+                    values ("0.00075688, -0.00030942, -0.0031593, -0.010775, -0.031119, -0.085454, -0.23057", \
+                        "0.00068289, -0.00037894, -0.0032224, -0.010832, -0.031172, -0.085507, -0.23062", \
+                        "0.00058120, -0.00047168, -0.0032995, -0.010893, -0.031221, -0.085549, -0.23067", \
+                        "0.00044811, -0.00059222, -0.0033980, -0.010961, -0.031266, -0.085580, -0.23069", \
+                        "0.00034221, -0.00070284, -0.0035043, -0.011045, -0.031314, -0.085608, -0.23071", \
+                        "0.00040430, -0.00066288, -0.0035054, -0.011079, -0.031352, -0.085629, -0.23072", \
+                        "0.00094167, -0.00016728, -0.0030970, -0.010817, -0.031225, -0.085571, -0.23069");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10865, 0.13027, 0.18689, 0.33595, 0.73205, 1.7885, 4.6091", \
-                        "0.11262, 0.13453, 0.19157, 0.34138, 0.73801, 1.7947, 4.6154", \
-                        "0.12480, 0.14646, 0.20366, 0.35413, 0.75155, 1.8088, 4.6297", \
-                        "0.15267, 0.17419, 0.23096, 0.38136, 0.77957, 1.8377, 4.6591", \
-                        "0.20986, 0.23382, 0.29107, 0.44095, 0.83911, 1.8981, 4.7204", \
-                        "0.30461, 0.33774, 0.41343, 0.57747, 0.97561, 2.0349, 4.8582", \
-                        "0.45076, 0.50368, 0.61800, 0.84436, 1.2911, 2.3514, 5.1754");
+                    values ("0.12233, 0.14491, 0.20382, 0.35849, 0.76880, 1.8628, 4.7833", \
+                        "0.12628, 0.14910, 0.20854, 0.36390, 0.77470, 1.8689, 4.7896", \
+                        "0.13798, 0.16074, 0.22045, 0.37657, 0.78818, 1.8829, 4.8038", \
+                        "0.16570, 0.18807, 0.24740, 0.40365, 0.81610, 1.9117, 4.8330", \
+                        "0.22417, 0.24797, 0.30703, 0.46264, 0.87529, 1.9718, 4.8939", \
+                        "0.32302, 0.35572, 0.43159, 0.59835, 1.0108, 2.1078, 5.0310", \
+                        "0.47945, 0.53025, 0.64224, 0.86917, 1.3246, 2.4225, 5.3466");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026397, 0.031184, 0.043321, 0.074271, 0.15499, 0.36891, 0.93903", \
-                        "0.031698, 0.036468, 0.048599, 0.079562, 0.16029, 0.37423, 0.94434", \
-                        "0.044596, 0.049148, 0.061131, 0.092087, 0.17285, 0.38676, 0.95687", \
-                        "0.067541, 0.074463, 0.089770, 0.12140, 0.20209, 0.41601, 0.98595", \
-                        "0.099847, 0.11092, 0.13528, 0.18300, 0.27005, 0.48374, 1.0535", \
-                        "0.14055, 0.15834, 0.19775, 0.27467, 0.40939, 0.64059, 1.2098", \
-                        "0.17839, 0.20750, 0.27185, 0.39737, 0.61502, 0.96909, 1.5717");
+                    values ("0.030424, 0.035602, 0.048765, 0.082335, 0.16983, 0.40133, 1.0173", \
+                        "0.035661, 0.040838, 0.054024, 0.087639, 0.17517, 0.40666, 1.0226", \
+                        "0.048412, 0.053435, 0.066521, 0.10017, 0.18776, 0.41921, 1.0353", \
+                        "0.073512, 0.080368, 0.095819, 0.12942, 0.21699, 0.44846, 1.0643", \
+                        "0.10934, 0.12028, 0.14458, 0.19301, 0.28457, 0.51579, 1.1315", \
+                        "0.15563, 0.17306, 0.21221, 0.28959, 0.42732, 0.67155, 1.2867", \
+                        "0.20195, 0.23021, 0.29343, 0.41921, 0.64109, 1.0058, 1.6457");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091259, 0.11975, 0.19587, 0.39792, 0.93743, 2.3778, 6.2239", \
-                        "0.091274, 0.11984, 0.19589, 0.39787, 0.93735, 2.3778, 6.2239", \
-                        "0.091454, 0.11984, 0.19589, 0.39796, 0.93740, 2.3778, 6.2239", \
-                        "0.091705, 0.12005, 0.19592, 0.39802, 0.93746, 2.3777, 6.2239", \
-                        "0.10564, 0.13025, 0.20046, 0.39804, 0.93748, 2.3778, 6.2239", \
-                        "0.15214, 0.17860, 0.24451, 0.41862, 0.93748, 2.3778, 6.2240", \
-                        "0.25185, 0.28397, 0.35966, 0.53554, 0.99064, 2.3778, 6.2240");
+                    values ("0.10823, 0.13801, 0.21656, 0.42654, 0.98663, 2.4821, 6.4760", \
+                        "0.10816, 0.13800, 0.21679, 0.42660, 0.98659, 2.4822, 6.4760", \
+                        "0.10827, 0.13777, 0.21667, 0.42649, 0.98658, 2.4822, 6.4761", \
+                        "0.10820, 0.13766, 0.21676, 0.42648, 0.98662, 2.4822, 6.4761", \
+                        "0.12054, 0.14677, 0.22005, 0.42655, 0.98657, 2.4822, 6.4760", \
+                        "0.16884, 0.19537, 0.26176, 0.44475, 0.98658, 2.4822, 6.4761", \
+                        "0.27188, 0.30330, 0.37926, 0.55917, 1.0355, 2.4823, 6.4761");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022485, 0.028108, 0.043114, 0.083101, 0.19013, 0.47636, 1.2403", \
-                        "0.022178, 0.027931, 0.043014, 0.083103, 0.19006, 0.47615, 1.2402", \
-                        "0.024205, 0.029094, 0.043177, 0.083037, 0.19009, 0.47635, 1.2400", \
-                        "0.036946, 0.041820, 0.052951, 0.086326, 0.19010, 0.47632, 1.2405", \
-                        "0.061351, 0.068567, 0.084559, 0.11658, 0.20068, 0.47632, 1.2406", \
-                        "0.10571, 0.11733, 0.14194, 0.18887, 0.27478, 0.49834, 1.2404", \
-                        "0.18717, 0.20661, 0.24610, 0.31894, 0.44575, 0.66566, 1.2778");
+                    values ("0.027631, 0.033901, 0.050627, 0.095120, 0.21358, 0.52837, 1.3677", \
+                        "0.027349, 0.033764, 0.050541, 0.095176, 0.21368, 0.52839, 1.3676", \
+                        "0.028692, 0.034411, 0.050395, 0.095200, 0.21373, 0.52876, 1.3678", \
+                        "0.041708, 0.046701, 0.059188, 0.097345, 0.21375, 0.52846, 1.3680", \
+                        "0.068228, 0.075593, 0.091768, 0.12570, 0.22163, 0.52878, 1.3681", \
+                        "0.11702, 0.12830, 0.15264, 0.20065, 0.29156, 0.54597, 1.3679", \
+                        "0.20570, 0.22357, 0.26222, 0.33575, 0.46690, 0.70422, 1.3964");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v40") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0045540;
-            rise_capacitance : 0.0045513;
-            fall_capacitance : 0.0045568;
+            capacitance : 0.0045961;
+            rise_capacitance : 0.0045965;
+            fall_capacitance : 0.0045957;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v40") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021401;
-            rise_capacitance : 0.0021338;
-            fall_capacitance : 0.0021464;
+            capacitance : 0.0022511;
+            rise_capacitance : 0.0022460;
+            fall_capacitance : 0.0022562;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.041022;
+            max_capacitance : 0.038181;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12905, 0.15220, 0.21095, 0.36207, 0.75921, 1.8161, 4.6369", \
-                        "0.13506, 0.15822, 0.21694, 0.36813, 0.76536, 1.8223, 4.6430", \
-                        "0.14894, 0.17194, 0.23050, 0.38201, 0.77960, 1.8368, 4.6576", \
-                        "0.18084, 0.20359, 0.26207, 0.41383, 0.81223, 1.8701, 4.6912", \
-                        "0.24628, 0.26883, 0.32691, 0.47847, 0.87745, 1.9362, 4.7579", \
-                        "0.37350, 0.39624, 0.45418, 0.60530, 1.0041, 2.0636, 4.8861", \
-                        "0.63786, 0.66136, 0.71918, 0.86912, 1.2672, 2.3266, 5.1501");
+                    values ("0.14033, 0.16365, 0.22353, 0.37955, 0.79045, 1.8846, 4.8053", \
+                        "0.14638, 0.16972, 0.22968, 0.38581, 0.79674, 1.8909, 4.8115", \
+                        "0.16019, 0.18351, 0.24345, 0.39993, 0.81122, 1.9055, 4.8262", \
+                        "0.19201, 0.21514, 0.27504, 0.43200, 0.84418, 1.9391, 4.8599", \
+                        "0.25769, 0.28065, 0.34023, 0.49713, 0.90996, 2.0057, 4.9271", \
+                        "0.38495, 0.40800, 0.46740, 0.62398, 1.0368, 2.1333, 5.0555", \
+                        "0.64335, 0.66665, 0.72564, 0.88112, 1.2937, 2.3903, 5.3133");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.42629, 0.43785, 0.46269, 0.51145, 0.60889, 0.83006, 1.4005", \
-                        "0.42734, 0.43905, 0.46382, 0.51261, 0.61006, 0.83129, 1.4018", \
-                        "0.43653, 0.44809, 0.47283, 0.52164, 0.61907, 0.84032, 1.4109", \
-                        "0.46764, 0.47918, 0.50392, 0.55263, 0.65011, 0.87135, 1.4419", \
-                        "0.54828, 0.55982, 0.58451, 0.63317, 0.73063, 0.95189, 1.5225", \
-                        "0.71132, 0.72282, 0.74745, 0.79612, 0.89353, 1.1147, 1.6853", \
-                        "0.98541, 0.99700, 1.0218, 1.0707, 1.1686, 1.3904, 1.9608");
+                    values ("0.42484, 0.43600, 0.46057, 0.51030, 0.61237, 0.84883, 1.4628", \
+                        "0.42575, 0.43701, 0.46160, 0.51134, 0.61343, 0.84992, 1.4639", \
+                        "0.43460, 0.44577, 0.47032, 0.52005, 0.62216, 0.85866, 1.4726", \
+                        "0.46499, 0.47622, 0.50068, 0.55033, 0.65247, 0.88900, 1.5029", \
+                        "0.54464, 0.55579, 0.58021, 0.62985, 0.73192, 0.96848, 1.5823", \
+                        "0.70175, 0.71290, 0.73730, 0.78691, 0.88896, 1.1254, 1.7393", \
+                        "0.96397, 0.97521, 0.99975, 1.0496, 1.1522, 1.3894, 2.0032");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.094031, 0.12214, 0.19707, 0.39824, 0.93725, 2.3775, 6.2237", \
-                        "0.094232, 0.12224, 0.19721, 0.39822, 0.93727, 2.3775, 6.2237", \
-                        "0.094276, 0.12218, 0.19735, 0.39826, 0.93723, 2.3776, 6.2237", \
-                        "0.094328, 0.12243, 0.19725, 0.39825, 0.93729, 2.3775, 6.2237", \
-                        "0.095262, 0.12299, 0.19742, 0.39831, 0.93726, 2.3775, 6.2236", \
-                        "0.099922, 0.12668, 0.19958, 0.39898, 0.93728, 2.3776, 6.2237", \
-                        "0.11365, 0.13618, 0.20371, 0.40027, 0.93794, 2.3777, 6.2237");
+                    values ("0.10926, 0.13841, 0.21693, 0.42678, 0.98650, 2.4820, 6.4758", \
+                        "0.10914, 0.13839, 0.21684, 0.42678, 0.98648, 2.4820, 6.4759", \
+                        "0.10914, 0.13840, 0.21674, 0.42676, 0.98653, 2.4820, 6.4759", \
+                        "0.10913, 0.13839, 0.21691, 0.42678, 0.98654, 2.4820, 6.4759", \
+                        "0.11019, 0.13888, 0.21698, 0.42675, 0.98649, 2.4819, 6.4758", \
+                        "0.11381, 0.14192, 0.21872, 0.42719, 0.98664, 2.4821, 6.4758", \
+                        "0.12350, 0.14836, 0.22155, 0.42822, 0.98741, 2.4821, 6.4759");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052273, 0.059357, 0.076222, 0.11581, 0.21439, 0.48522, 1.2421", \
-                        "0.052269, 0.059278, 0.076201, 0.11584, 0.21440, 0.48543, 1.2422", \
-                        "0.052268, 0.059388, 0.076210, 0.11589, 0.21440, 0.48526, 1.2417", \
-                        "0.052245, 0.059443, 0.076302, 0.11589, 0.21442, 0.48544, 1.2418", \
-                        "0.052301, 0.059437, 0.076318, 0.11593, 0.21444, 0.48547, 1.2417", \
-                        "0.052269, 0.059387, 0.076306, 0.11592, 0.21444, 0.48536, 1.2422", \
-                        "0.052533, 0.059719, 0.076734, 0.11650, 0.21541, 0.48601, 1.2423");
+                    values ("0.056683, 0.063909, 0.081681, 0.12442, 0.23274, 0.53178, 1.3613", \
+                        "0.056647, 0.063944, 0.081687, 0.12440, 0.23275, 0.53190, 1.3617", \
+                        "0.056678, 0.063955, 0.081694, 0.12439, 0.23276, 0.53180, 1.3616", \
+                        "0.056681, 0.063956, 0.081653, 0.12449, 0.23273, 0.53192, 1.3617", \
+                        "0.056698, 0.063945, 0.081646, 0.12442, 0.23277, 0.53199, 1.3619", \
+                        "0.056682, 0.063944, 0.081700, 0.12444, 0.23277, 0.53198, 1.3619", \
+                        "0.057011, 0.064352, 0.082247, 0.12513, 0.23396, 0.53283, 1.3617");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022051, 0.023215, 0.026192, 0.033961, 0.054400, 0.10808, 0.24290", \
-                        "0.021994, 0.023149, 0.026137, 0.033894, 0.054338, 0.10802, 0.24286", \
-                        "0.021982, 0.023122, 0.026099, 0.033873, 0.054338, 0.10804, 0.24292", \
-                        "0.022230, 0.023363, 0.026332, 0.034118, 0.054637, 0.10839, 0.24335", \
-                        "0.023718, 0.024834, 0.027795, 0.035571, 0.056105, 0.10995, 0.24521", \
-                        "0.027818, 0.028908, 0.031826, 0.039573, 0.060096, 0.11411, 0.25001", \
-                        "0.037775, 0.038819, 0.041663, 0.049321, 0.069801, 0.12401, 0.26137");
+                    values ("0.019954, 0.021092, 0.024047, 0.031759, 0.052159, 0.10550, 0.23763", \
+                        "0.019886, 0.021022, 0.023978, 0.031698, 0.052099, 0.10545, 0.23760", \
+                        "0.019866, 0.020993, 0.023958, 0.031695, 0.052113, 0.10548, 0.23768", \
+                        "0.020176, 0.021297, 0.024254, 0.032011, 0.052478, 0.10589, 0.23820", \
+                        "0.021613, 0.022722, 0.025670, 0.033427, 0.053928, 0.10745, 0.24006", \
+                        "0.025388, 0.026480, 0.029389, 0.037127, 0.057633, 0.11136, 0.24471", \
+                        "0.034142, 0.035209, 0.038080, 0.045745, 0.066218, 0.12024, 0.25531");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033975, 0.032997, 0.030366, 0.023028, 0.0028813, -0.051401, -0.19658", \
-                        "0.033289, 0.032357, 0.029695, 0.022352, 0.0022031, -0.052042, -0.19729", \
-                        "0.032518, 0.031552, 0.028914, 0.021568, 0.0013995, -0.052883, -0.19798", \
-                        "0.031868, 0.030892, 0.028243, 0.020902, 0.00073043, -0.053543, -0.19867", \
-                        "0.031471, 0.030498, 0.027840, 0.020482, 0.00031004, -0.053965, -0.19907", \
-                        "0.031980, 0.031000, 0.028341, 0.020972, 0.00080410, -0.053474, -0.19859", \
-                        "0.033436, 0.032453, 0.029792, 0.022422, 0.0022548, -0.052011, -0.19712");
+                    values ("0.031100, 0.030116, 0.027439, 0.020050, -0.00015013, -0.054454, -0.19958", \
+                        "0.030500, 0.029519, 0.026844, 0.019451, -0.00074580, -0.055045, -0.20017", \
+                        "0.029792, 0.028810, 0.026128, 0.018730, -0.0014669, -0.055760, -0.20088", \
+                        "0.029170, 0.028188, 0.025494, 0.018095, -0.0021090, -0.056399, -0.20152", \
+                        "0.028834, 0.027846, 0.025151, 0.017743, -0.0024638, -0.056747, -0.20186", \
+                        "0.029287, 0.028289, 0.025592, 0.018175, -0.0020308, -0.056314, -0.20143", \
+                        "0.030534, 0.029538, 0.026833, 0.019413, -0.00078525, -0.055066, -0.20017");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12905, 0.15220, 0.21095, 0.36207, 0.75921, 1.8161, 4.6369", \
-                        "0.13506, 0.15822, 0.21694, 0.36813, 0.76536, 1.8223, 4.6430", \
-                        "0.14894, 0.17194, 0.23050, 0.38201, 0.77960, 1.8368, 4.6576", \
-                        "0.18084, 0.20359, 0.26207, 0.41383, 0.81223, 1.8701, 4.6912", \
-                        "0.24628, 0.26883, 0.32691, 0.47847, 0.87745, 1.9362, 4.7579", \
-                        "0.37350, 0.39624, 0.45418, 0.60530, 1.0041, 2.0636, 4.8861", \
-                        "0.63786, 0.66136, 0.71918, 0.86912, 1.2672, 2.3266, 5.1501");
+                    values ("0.14033, 0.16365, 0.22353, 0.37955, 0.79045, 1.8846, 4.8053", \
+                        "0.14638, 0.16972, 0.22968, 0.38581, 0.79674, 1.8909, 4.8115", \
+                        "0.16019, 0.18351, 0.24345, 0.39993, 0.81122, 1.9055, 4.8262", \
+                        "0.19201, 0.21514, 0.27504, 0.43200, 0.84418, 1.9391, 4.8599", \
+                        "0.25769, 0.28065, 0.34023, 0.49713, 0.90996, 2.0057, 4.9271", \
+                        "0.38495, 0.40800, 0.46740, 0.62398, 1.0368, 2.1333, 5.0555", \
+                        "0.64335, 0.66665, 0.72564, 0.88112, 1.2937, 2.3903, 5.3133");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.42629, 0.43785, 0.46269, 0.51145, 0.60889, 0.83006, 1.4005", \
-                        "0.42734, 0.43905, 0.46382, 0.51261, 0.61006, 0.83129, 1.4018", \
-                        "0.43653, 0.44809, 0.47283, 0.52164, 0.61907, 0.84032, 1.4109", \
-                        "0.46764, 0.47918, 0.50392, 0.55263, 0.65011, 0.87135, 1.4419", \
-                        "0.54828, 0.55982, 0.58451, 0.63317, 0.73063, 0.95189, 1.5225", \
-                        "0.71132, 0.72282, 0.74745, 0.79612, 0.89353, 1.1147, 1.6853", \
-                        "0.98541, 0.99700, 1.0218, 1.0707, 1.1686, 1.3904, 1.9608");
+                    values ("0.42484, 0.43600, 0.46057, 0.51030, 0.61237, 0.84883, 1.4628", \
+                        "0.42575, 0.43701, 0.46160, 0.51134, 0.61343, 0.84992, 1.4639", \
+                        "0.43460, 0.44577, 0.47032, 0.52005, 0.62216, 0.85866, 1.4726", \
+                        "0.46499, 0.47622, 0.50068, 0.55033, 0.65247, 0.88900, 1.5029", \
+                        "0.54464, 0.55579, 0.58021, 0.62985, 0.73192, 0.96848, 1.5823", \
+                        "0.70175, 0.71290, 0.73730, 0.78691, 0.88896, 1.1254, 1.7393", \
+                        "0.96397, 0.97521, 0.99975, 1.0496, 1.1522, 1.3894, 2.0032");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.094031, 0.12214, 0.19707, 0.39824, 0.93725, 2.3775, 6.2237", \
-                        "0.094232, 0.12224, 0.19721, 0.39822, 0.93727, 2.3775, 6.2237", \
-                        "0.094276, 0.12218, 0.19735, 0.39826, 0.93723, 2.3776, 6.2237", \
-                        "0.094328, 0.12243, 0.19725, 0.39825, 0.93729, 2.3775, 6.2237", \
-                        "0.095262, 0.12299, 0.19742, 0.39831, 0.93726, 2.3775, 6.2236", \
-                        "0.099922, 0.12668, 0.19958, 0.39898, 0.93728, 2.3776, 6.2237", \
-                        "0.11365, 0.13618, 0.20371, 0.40027, 0.93794, 2.3777, 6.2237");
+                    values ("0.10926, 0.13841, 0.21693, 0.42678, 0.98650, 2.4820, 6.4758", \
+                        "0.10914, 0.13839, 0.21684, 0.42678, 0.98648, 2.4820, 6.4759", \
+                        "0.10914, 0.13840, 0.21674, 0.42676, 0.98653, 2.4820, 6.4759", \
+                        "0.10913, 0.13839, 0.21691, 0.42678, 0.98654, 2.4820, 6.4759", \
+                        "0.11019, 0.13888, 0.21698, 0.42675, 0.98649, 2.4819, 6.4758", \
+                        "0.11381, 0.14192, 0.21872, 0.42719, 0.98664, 2.4821, 6.4758", \
+                        "0.12350, 0.14836, 0.22155, 0.42822, 0.98741, 2.4821, 6.4759");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052273, 0.059357, 0.076222, 0.11581, 0.21439, 0.48522, 1.2421", \
-                        "0.052269, 0.059278, 0.076201, 0.11584, 0.21440, 0.48543, 1.2422", \
-                        "0.052268, 0.059388, 0.076210, 0.11589, 0.21440, 0.48526, 1.2417", \
-                        "0.052245, 0.059443, 0.076302, 0.11589, 0.21442, 0.48544, 1.2418", \
-                        "0.052301, 0.059437, 0.076318, 0.11593, 0.21444, 0.48547, 1.2417", \
-                        "0.052269, 0.059387, 0.076306, 0.11592, 0.21444, 0.48536, 1.2422", \
-                        "0.052533, 0.059719, 0.076734, 0.11650, 0.21541, 0.48601, 1.2423");
+                    values ("0.056683, 0.063909, 0.081681, 0.12442, 0.23274, 0.53178, 1.3613", \
+                        "0.056647, 0.063944, 0.081687, 0.12440, 0.23275, 0.53190, 1.3617", \
+                        "0.056678, 0.063955, 0.081694, 0.12439, 0.23276, 0.53180, 1.3616", \
+                        "0.056681, 0.063956, 0.081653, 0.12449, 0.23273, 0.53192, 1.3617", \
+                        "0.056698, 0.063945, 0.081646, 0.12442, 0.23277, 0.53199, 1.3619", \
+                        "0.056682, 0.063944, 0.081700, 0.12444, 0.23277, 0.53198, 1.3619", \
+                        "0.057011, 0.064352, 0.082247, 0.12513, 0.23396, 0.53283, 1.3617");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10832, 0.12989, 0.18649, 0.33557, 0.73167, 1.7882, 4.6087", \
-                        "0.11226, 0.13419, 0.19123, 0.34100, 0.73762, 1.7943, 4.6150", \
-                        "0.12447, 0.14608, 0.20329, 0.35376, 0.75119, 1.8084, 4.6294", \
-                        "0.15235, 0.17393, 0.23069, 0.38107, 0.77925, 1.8374, 4.6588", \
-                        "0.20971, 0.23365, 0.29083, 0.44073, 0.83887, 1.8979, 4.7201", \
-                        "0.30454, 0.33765, 0.41332, 0.57732, 0.97543, 2.0347, 4.8580", \
-                        "0.45072, 0.50362, 0.61794, 0.84426, 1.2909, 2.3512, 5.1752");
+                    values ("0.12198, 0.14455, 0.20345, 0.35813, 0.76845, 1.8624, 4.7830", \
+                        "0.12593, 0.14875, 0.20817, 0.36354, 0.77434, 1.8686, 4.7892", \
+                        "0.13762, 0.16047, 0.22010, 0.37620, 0.78784, 1.8825, 4.8034", \
+                        "0.16543, 0.18783, 0.24710, 0.40333, 0.81584, 1.9114, 4.8327", \
+                        "0.22400, 0.24781, 0.30685, 0.46245, 0.87509, 1.9716, 4.8938", \
+                        "0.32294, 0.35564, 0.43149, 0.59822, 1.0107, 2.1077, 5.0309", \
+                        "0.47941, 0.53021, 0.64219, 0.86909, 1.3245, 2.4223, 5.3464");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026424, 0.031209, 0.043340, 0.074283, 0.15500, 0.36892, 0.93902", \
-                        "0.031722, 0.036489, 0.048619, 0.079573, 0.16030, 0.37422, 0.94432", \
-                        "0.044618, 0.049170, 0.061150, 0.092102, 0.17285, 0.38676, 0.95687", \
-                        "0.067567, 0.074485, 0.089791, 0.12141, 0.20209, 0.41601, 0.98596", \
-                        "0.099907, 0.11095, 0.13530, 0.18297, 0.27006, 0.48374, 1.0535", \
-                        "0.14056, 0.15835, 0.19776, 0.27468, 0.40939, 0.64059, 1.2098", \
-                        "0.17839, 0.20749, 0.27185, 0.39738, 0.61502, 0.96909, 1.5717");
+                    values ("0.030445, 0.035619, 0.048774, 0.082336, 0.16985, 0.40132, 1.0173", \
+                        "0.035681, 0.040853, 0.054036, 0.087641, 0.17516, 0.40666, 1.0226", \
+                        "0.048429, 0.053451, 0.066530, 0.10018, 0.18775, 0.41921, 1.0353", \
+                        "0.073529, 0.080377, 0.095821, 0.12942, 0.21699, 0.44846, 1.0644", \
+                        "0.10934, 0.12029, 0.14459, 0.19301, 0.28456, 0.51578, 1.1316", \
+                        "0.15562, 0.17305, 0.21220, 0.28959, 0.42732, 0.67155, 1.2867", \
+                        "0.20193, 0.23019, 0.29342, 0.41921, 0.64109, 1.0058, 1.6457");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091150, 0.11968, 0.19568, 0.39769, 0.93716, 2.3775, 6.2236", \
-                        "0.091151, 0.11966, 0.19566, 0.39765, 0.93717, 2.3775, 6.2236", \
-                        "0.091235, 0.11969, 0.19570, 0.39767, 0.93722, 2.3775, 6.2236", \
-                        "0.091479, 0.11984, 0.19547, 0.39779, 0.93724, 2.3775, 6.2237", \
-                        "0.10554, 0.13017, 0.20016, 0.39786, 0.93726, 2.3776, 6.2237", \
-                        "0.15211, 0.17854, 0.24438, 0.41839, 0.93723, 2.3776, 6.2237", \
-                        "0.25191, 0.28400, 0.35960, 0.53541, 0.99043, 2.3776, 6.2237");
+                    values ("0.10809, 0.13788, 0.21645, 0.42642, 0.98647, 2.4820, 6.4759", \
+                        "0.10804, 0.13786, 0.21666, 0.42644, 0.98640, 2.4820, 6.4759", \
+                        "0.10813, 0.13780, 0.21655, 0.42645, 0.98644, 2.4820, 6.4758", \
+                        "0.10806, 0.13770, 0.21662, 0.42645, 0.98647, 2.4820, 6.4758", \
+                        "0.12037, 0.14661, 0.21987, 0.42639, 0.98637, 2.4820, 6.4758", \
+                        "0.16881, 0.19532, 0.26167, 0.44450, 0.98642, 2.4821, 6.4759", \
+                        "0.27192, 0.30331, 0.37922, 0.55906, 1.0353, 2.4821, 6.4760");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022494, 0.028092, 0.043121, 0.083040, 0.19012, 0.47635, 1.2405", \
-                        "0.022117, 0.027907, 0.042998, 0.083070, 0.19009, 0.47621, 1.2405", \
-                        "0.024094, 0.029068, 0.043110, 0.083019, 0.19003, 0.47634, 1.2402", \
-                        "0.036876, 0.041751, 0.052906, 0.086325, 0.19007, 0.47633, 1.2405", \
-                        "0.061127, 0.068469, 0.084496, 0.11656, 0.20068, 0.47631, 1.2406", \
-                        "0.10558, 0.11722, 0.14186, 0.18883, 0.27476, 0.49834, 1.2405", \
-                        "0.18704, 0.20650, 0.24602, 0.31889, 0.44572, 0.66565, 1.2778");
+                    values ("0.027627, 0.033857, 0.050558, 0.095086, 0.21362, 0.52848, 1.3674", \
+                        "0.027337, 0.033646, 0.050499, 0.095145, 0.21365, 0.52841, 1.3676", \
+                        "0.028667, 0.034391, 0.050375, 0.095165, 0.21370, 0.52875, 1.3679", \
+                        "0.041631, 0.046629, 0.059140, 0.097291, 0.21372, 0.52850, 1.3678", \
+                        "0.068115, 0.075517, 0.091702, 0.12567, 0.22166, 0.52877, 1.3680", \
+                        "0.11692, 0.12821, 0.15257, 0.20062, 0.29154, 0.54598, 1.3679", \
+                        "0.20559, 0.22347, 0.26216, 0.33572, 0.46689, 0.70422, 1.3964");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0084341, 0.0095417, 0.012449, 0.020122, 0.040501, 0.094168, 0.22908", \
-                        "0.0082981, 0.0094244, 0.012361, 0.020078, 0.040478, 0.094163, 0.22910", \
-                        "0.0081858, 0.0093031, 0.012232, 0.019977, 0.040439, 0.094152, 0.22914", \
-                        "0.0080790, 0.0091769, 0.012105, 0.019834, 0.040337, 0.094120, 0.22924", \
-                        "0.0080110, 0.0091013, 0.012002, 0.019709, 0.040202, 0.094096, 0.22950", \
-                        "0.0079775, 0.0090611, 0.011948, 0.019627, 0.040076, 0.094060, 0.23009", \
-                        "0.0081501, 0.0092027, 0.012035, 0.019655, 0.040038, 0.094129, 0.23137");
+                    values ("0.0094421, 0.010546, 0.013448, 0.021110, 0.041480, 0.094832, 0.22705", \
+                        "0.0093166, 0.010435, 0.013365, 0.021064, 0.041458, 0.094827, 0.22707", \
+                        "0.0091829, 0.010297, 0.013240, 0.020977, 0.041414, 0.094819, 0.22712", \
+                        "0.0090755, 0.010180, 0.013102, 0.020847, 0.041330, 0.094806, 0.22725", \
+                        "0.0090058, 0.010093, 0.012996, 0.020710, 0.041201, 0.094794, 0.22757", \
+                        "0.0089629, 0.010046, 0.012932, 0.020616, 0.041069, 0.094809, 0.22831", \
+                        "0.0091281, 0.010182, 0.013015, 0.020635, 0.041022, 0.094944, 0.22990");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00080855, -0.00026165, -0.0030966, -0.010730, -0.031071, -0.085401, -0.23052", \
-                        "0.00072930, -0.00033054, -0.0031852, -0.010784, -0.031127, -0.085457, -0.23062", \
-                        "0.00062092, -0.00043136, -0.0032581, -0.010845, -0.031174, -0.085501, -0.23066", \
-                        "0.00049039, -0.00055029, -0.0033536, -0.010916, -0.031211, -0.085521, -0.23064", \
-                        "0.00038689, -0.00065717, -0.0034577, -0.010996, -0.031263, -0.085553, -0.23065", \
-                        "0.00046328, -0.00060556, -0.0034503, -0.011027, -0.031301, -0.085578, -0.23067", \
-                        "0.0010280, -0.000084000, -0.0030210, -0.010750, -0.031168, -0.085517, -0.23064");
+                    values ("0.00077954, -0.00028662, -0.0031364, -0.010752, -0.031096, -0.085431, -0.23055", \
+                        "0.00070595, -0.00035579, -0.0031995, -0.010809, -0.031149, -0.085485, -0.23060", \
+                        "0.00060450, -0.00044847, -0.0032765, -0.010870, -0.031198, -0.085526, -0.23064", \
+                        "0.00047110, -0.00056925, -0.0033751, -0.010939, -0.031243, -0.085557, -0.23067", \
+                        "0.00036481, -0.00067990, -0.0034816, -0.011022, -0.031292, -0.085585, -0.23068", \
+                        "0.00042663, -0.00064046, -0.0034821, -0.011056, -0.031329, -0.085606, -0.23069", \
+                        "0.00096396, -0.00014493, -0.0030746, -0.010795, -0.031203, -0.085549, -0.23067");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10832, 0.12989, 0.18649, 0.33557, 0.73167, 1.7882, 4.6087", \
-                        "0.11226, 0.13419, 0.19123, 0.34100, 0.73762, 1.7943, 4.6150", \
-                        "0.12447, 0.14608, 0.20329, 0.35376, 0.75119, 1.8084, 4.6294", \
-                        "0.15235, 0.17393, 0.23069, 0.38107, 0.77925, 1.8374, 4.6588", \
-                        "0.20971, 0.23365, 0.29083, 0.44073, 0.83887, 1.8979, 4.7201", \
-                        "0.30454, 0.33765, 0.41332, 0.57732, 0.97543, 2.0347, 4.8580", \
-                        "0.45072, 0.50362, 0.61794, 0.84426, 1.2909, 2.3512, 5.1752");
+                    values ("0.12198, 0.14455, 0.20345, 0.35813, 0.76845, 1.8624, 4.7830", \
+                        "0.12593, 0.14875, 0.20817, 0.36354, 0.77434, 1.8686, 4.7892", \
+                        "0.13762, 0.16047, 0.22010, 0.37620, 0.78784, 1.8825, 4.8034", \
+                        "0.16543, 0.18783, 0.24710, 0.40333, 0.81584, 1.9114, 4.8327", \
+                        "0.22400, 0.24781, 0.30685, 0.46245, 0.87509, 1.9716, 4.8938", \
+                        "0.32294, 0.35564, 0.43149, 0.59822, 1.0107, 2.1077, 5.0309", \
+                        "0.47941, 0.53021, 0.64219, 0.86909, 1.3245, 2.4223, 5.3464");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026424, 0.031209, 0.043340, 0.074283, 0.15500, 0.36892, 0.93902", \
-                        "0.031722, 0.036489, 0.048619, 0.079573, 0.16030, 0.37422, 0.94432", \
-                        "0.044618, 0.049170, 0.061150, 0.092102, 0.17285, 0.38676, 0.95687", \
-                        "0.067567, 0.074485, 0.089791, 0.12141, 0.20209, 0.41601, 0.98596", \
-                        "0.099907, 0.11095, 0.13530, 0.18297, 0.27006, 0.48374, 1.0535", \
-                        "0.14056, 0.15835, 0.19776, 0.27468, 0.40939, 0.64059, 1.2098", \
-                        "0.17839, 0.20749, 0.27185, 0.39738, 0.61502, 0.96909, 1.5717");
+                    values ("0.030445, 0.035619, 0.048774, 0.082336, 0.16985, 0.40132, 1.0173", \
+                        "0.035681, 0.040853, 0.054036, 0.087641, 0.17516, 0.40666, 1.0226", \
+                        "0.048429, 0.053451, 0.066530, 0.10018, 0.18775, 0.41921, 1.0353", \
+                        "0.073529, 0.080377, 0.095821, 0.12942, 0.21699, 0.44846, 1.0644", \
+                        "0.10934, 0.12029, 0.14459, 0.19301, 0.28456, 0.51578, 1.1316", \
+                        "0.15562, 0.17305, 0.21220, 0.28959, 0.42732, 0.67155, 1.2867", \
+                        "0.20193, 0.23019, 0.29342, 0.41921, 0.64109, 1.0058, 1.6457");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091150, 0.11968, 0.19568, 0.39769, 0.93716, 2.3775, 6.2236", \
-                        "0.091151, 0.11966, 0.19566, 0.39765, 0.93717, 2.3775, 6.2236", \
-                        "0.091235, 0.11969, 0.19570, 0.39767, 0.93722, 2.3775, 6.2236", \
-                        "0.091479, 0.11984, 0.19547, 0.39779, 0.93724, 2.3775, 6.2237", \
-                        "0.10554, 0.13017, 0.20016, 0.39786, 0.93726, 2.3776, 6.2237", \
-                        "0.15211, 0.17854, 0.24438, 0.41839, 0.93723, 2.3776, 6.2237", \
-                        "0.25191, 0.28400, 0.35960, 0.53541, 0.99043, 2.3776, 6.2237");
+                    values ("0.10809, 0.13788, 0.21645, 0.42642, 0.98647, 2.4820, 6.4759", \
+                        "0.10804, 0.13786, 0.21666, 0.42644, 0.98640, 2.4820, 6.4759", \
+                        "0.10813, 0.13780, 0.21655, 0.42645, 0.98644, 2.4820, 6.4758", \
+                        "0.10806, 0.13770, 0.21662, 0.42645, 0.98647, 2.4820, 6.4758", \
+                        "0.12037, 0.14661, 0.21987, 0.42639, 0.98637, 2.4820, 6.4758", \
+                        "0.16881, 0.19532, 0.26167, 0.44450, 0.98642, 2.4821, 6.4759", \
+                        "0.27192, 0.30331, 0.37922, 0.55906, 1.0353, 2.4821, 6.4760");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022494, 0.028092, 0.043121, 0.083040, 0.19012, 0.47635, 1.2405", \
-                        "0.022117, 0.027907, 0.042998, 0.083070, 0.19009, 0.47621, 1.2405", \
-                        "0.024094, 0.029068, 0.043110, 0.083019, 0.19003, 0.47634, 1.2402", \
-                        "0.036876, 0.041751, 0.052906, 0.086325, 0.19007, 0.47633, 1.2405", \
-                        "0.061127, 0.068469, 0.084496, 0.11656, 0.20068, 0.47631, 1.2406", \
-                        "0.10558, 0.11722, 0.14186, 0.18883, 0.27476, 0.49834, 1.2405", \
-                        "0.18704, 0.20650, 0.24602, 0.31889, 0.44572, 0.66565, 1.2778");
+                    values ("0.027627, 0.033857, 0.050558, 0.095086, 0.21362, 0.52848, 1.3674", \
+                        "0.027337, 0.033646, 0.050499, 0.095145, 0.21365, 0.52841, 1.3676", \
+                        "0.028667, 0.034391, 0.050375, 0.095165, 0.21370, 0.52875, 1.3679", \
+                        "0.041631, 0.046629, 0.059140, 0.097291, 0.21372, 0.52850, 1.3678", \
+                        "0.068115, 0.075517, 0.091702, 0.12567, 0.22166, 0.52877, 1.3680", \
+                        "0.11692, 0.12821, 0.15257, 0.20062, 0.29154, 0.54598, 1.3679", \
+                        "0.20559, 0.22347, 0.26216, 0.33572, 0.46689, 0.70422, 1.3964");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0046259;
-            rise_capacitance : 0.0046243;
-            fall_capacitance : 0.0046274;
+            capacitance : 0.0046673;
+            rise_capacitance : 0.0046673;
+            fall_capacitance : 0.0046673;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021398;
-            rise_capacitance : 0.0021334;
-            fall_capacitance : 0.0021463;
+            capacitance : 0.0022511;
+            rise_capacitance : 0.0022460;
+            fall_capacitance : 0.0022562;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.041025;
+            max_capacitance : 0.038182;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11950, 0.14245, 0.20073, 0.35125, 0.74794, 1.8046, 4.6253", \
-                        "0.12468, 0.14752, 0.20588, 0.35659, 0.75345, 1.8102, 4.6309", \
-                        "0.13616, 0.15888, 0.21734, 0.36857, 0.76601, 1.8231, 4.6439", \
-                        "0.16011, 0.18283, 0.24115, 0.39278, 0.79110, 1.8488, 4.6699", \
-                        "0.20280, 0.22541, 0.28348, 0.43506, 0.83398, 1.8925, 4.7141", \
-                        "0.27689, 0.29960, 0.35760, 0.50897, 0.90792, 1.9672, 4.7896", \
-                        "0.41621, 0.43954, 0.49746, 0.64769, 1.0462, 2.1058, 4.9290");
+                    values ("0.13072, 0.15383, 0.21337, 0.36889, 0.77947, 1.8735, 4.7941", \
+                        "0.13607, 0.15916, 0.21873, 0.37441, 0.78508, 1.8792, 4.7997", \
+                        "0.14749, 0.17062, 0.23047, 0.38675, 0.79791, 1.8921, 4.8128", \
+                        "0.17158, 0.19454, 0.25444, 0.41131, 0.82335, 1.9181, 4.8390", \
+                        "0.21445, 0.23744, 0.29709, 0.45398, 0.86674, 1.9624, 4.8837", \
+                        "0.28896, 0.31199, 0.37136, 0.52824, 0.94118, 2.0376, 4.9596", \
+                        "0.42683, 0.45007, 0.50914, 0.66496, 1.0777, 2.1746, 5.0974");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.38337, 0.39493, 0.41976, 0.46850, 0.56592, 0.78709, 1.3576", \
-                        "0.38247, 0.39409, 0.41887, 0.46763, 0.56507, 0.78631, 1.3569", \
-                        "0.38983, 0.40143, 0.42615, 0.47487, 0.57231, 0.79356, 1.3642", \
-                        "0.41847, 0.42998, 0.45469, 0.50337, 0.60080, 0.82207, 1.3926", \
-                        "0.48588, 0.49741, 0.52208, 0.57071, 0.66814, 0.88941, 1.4600", \
-                        "0.59981, 0.61133, 0.63599, 0.68465, 0.78204, 1.0033, 1.5740", \
-                        "0.77648, 0.78806, 0.81285, 0.86174, 0.95971, 1.1821, 1.7535");
+                    values ("0.38629, 0.39759, 0.42215, 0.47186, 0.57392, 0.81036, 1.4242", \
+                        "0.38526, 0.39641, 0.42102, 0.47073, 0.57285, 0.80933, 1.4232", \
+                        "0.39187, 0.40314, 0.42766, 0.47734, 0.57946, 0.81597, 1.4300", \
+                        "0.41968, 0.43086, 0.45536, 0.50499, 0.60708, 0.84359, 1.4575", \
+                        "0.48483, 0.49594, 0.52038, 0.57001, 0.67208, 0.90860, 1.5226", \
+                        "0.59375, 0.60486, 0.62927, 0.67882, 0.78085, 1.0174, 1.6315", \
+                        "0.76193, 0.77311, 0.79770, 0.84761, 0.95028, 1.1881, 1.8029");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.093284, 0.12144, 0.19654, 0.39812, 0.93715, 2.3774, 6.2235", \
-                        "0.093310, 0.12154, 0.19681, 0.39813, 0.93715, 2.3774, 6.2235", \
-                        "0.093336, 0.12161, 0.19681, 0.39811, 0.93714, 2.3775, 6.2236", \
-                        "0.093392, 0.12156, 0.19670, 0.39816, 0.93708, 2.3775, 6.2236", \
-                        "0.095015, 0.12266, 0.19731, 0.39819, 0.93710, 2.3774, 6.2236", \
-                        "0.098602, 0.12565, 0.19893, 0.39916, 0.93738, 2.3775, 6.2236", \
-                        "0.11081, 0.13429, 0.20271, 0.39976, 0.93822, 2.3777, 6.2237");
+                    values ("0.10848, 0.13772, 0.21642, 0.42662, 0.98647, 2.4819, 6.4758", \
+                        "0.10839, 0.13780, 0.21661, 0.42654, 0.98643, 2.4819, 6.4758", \
+                        "0.10844, 0.13762, 0.21653, 0.42649, 0.98641, 2.4819, 6.4758", \
+                        "0.10839, 0.13773, 0.21652, 0.42663, 0.98648, 2.4819, 6.4757", \
+                        "0.11012, 0.13897, 0.21710, 0.42663, 0.98650, 2.4819, 6.4758", \
+                        "0.11311, 0.14120, 0.21859, 0.42743, 0.98669, 2.4820, 6.4757", \
+                        "0.12160, 0.14712, 0.22097, 0.42816, 0.98757, 2.4823, 6.4758");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052216, 0.059355, 0.076199, 0.11582, 0.21437, 0.48530, 1.2419", \
-                        "0.052239, 0.059313, 0.076217, 0.11589, 0.21439, 0.48528, 1.2417", \
-                        "0.052186, 0.059299, 0.076255, 0.11585, 0.21441, 0.48546, 1.2416", \
-                        "0.052253, 0.059391, 0.076256, 0.11585, 0.21441, 0.48545, 1.2420", \
-                        "0.052231, 0.059395, 0.076278, 0.11589, 0.21442, 0.48546, 1.2418", \
-                        "0.052423, 0.059541, 0.076280, 0.11600, 0.21449, 0.48545, 1.2417", \
-                        "0.052661, 0.059833, 0.076837, 0.11665, 0.21559, 0.48739, 1.2429");
+                    values ("0.056577, 0.063829, 0.081588, 0.12435, 0.23285, 0.53187, 1.3617", \
+                        "0.056686, 0.063879, 0.081718, 0.12445, 0.23277, 0.53209, 1.3617", \
+                        "0.056614, 0.063840, 0.081706, 0.12445, 0.23289, 0.53175, 1.3616", \
+                        "0.056648, 0.063844, 0.081719, 0.12449, 0.23283, 0.53193, 1.3618", \
+                        "0.056683, 0.063889, 0.081681, 0.12445, 0.23283, 0.53179, 1.3612", \
+                        "0.056925, 0.064057, 0.081848, 0.12447, 0.23274, 0.53199, 1.3615", \
+                        "0.057126, 0.064372, 0.082301, 0.12528, 0.23410, 0.53399, 1.3625");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021656, 0.022794, 0.025784, 0.033469, 0.053903, 0.10761, 0.24245", \
-                        "0.021528, 0.022688, 0.025640, 0.033397, 0.053822, 0.10752, 0.24239", \
-                        "0.021445, 0.022583, 0.025555, 0.033324, 0.053784, 0.10749, 0.24242", \
-                        "0.021561, 0.022694, 0.025663, 0.033466, 0.053954, 0.10773, 0.24276", \
-                        "0.022782, 0.023897, 0.026852, 0.034633, 0.055171, 0.10904, 0.24442", \
-                        "0.026313, 0.027420, 0.030335, 0.038084, 0.058617, 0.11266, 0.24888", \
-                        "0.035016, 0.036069, 0.038931, 0.046609, 0.067108, 0.12138, 0.25936");
+                    values ("0.019530, 0.020661, 0.023600, 0.031287, 0.051671, 0.10502, 0.23719", \
+                        "0.019425, 0.020557, 0.023503, 0.031198, 0.051587, 0.10494, 0.23714", \
+                        "0.019358, 0.020491, 0.023449, 0.031176, 0.051589, 0.10496, 0.23721", \
+                        "0.019575, 0.020700, 0.023660, 0.031413, 0.051874, 0.10531, 0.23770", \
+                        "0.020779, 0.021885, 0.024826, 0.032593, 0.053092, 0.10665, 0.23942", \
+                        "0.024101, 0.025196, 0.028114, 0.035848, 0.056351, 0.11013, 0.24386", \
+                        "0.032084, 0.033157, 0.036038, 0.043723, 0.064205, 0.11831, 0.25411");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036603, 0.035632, 0.033001, 0.025672, 0.0054955, -0.048801, -0.19385", \
-                        "0.035658, 0.034691, 0.032061, 0.024717, 0.0045512, -0.049753, -0.19483", \
-                        "0.034706, 0.033739, 0.031090, 0.023748, 0.0035601, -0.050721, -0.19581", \
-                        "0.034024, 0.033047, 0.030393, 0.023028, 0.0028447, -0.051429, -0.19656", \
-                        "0.033929, 0.032952, 0.030294, 0.022921, 0.0027446, -0.051521, -0.19664", \
-                        "0.034484, 0.033499, 0.030828, 0.023462, 0.0032801, -0.050984, -0.19608", \
-                        "0.036157, 0.035174, 0.032501, 0.025128, 0.0049614, -0.049312, -0.19441");
+                    values ("0.033759, 0.032785, 0.030108, 0.022714, 0.0025107, -0.051789, -0.19691", \
+                        "0.032920, 0.031939, 0.029264, 0.021871, 0.0016639, -0.052631, -0.19775", \
+                        "0.032038, 0.031053, 0.028371, 0.020971, 0.00076390, -0.053525, -0.19864", \
+                        "0.031378, 0.030390, 0.027702, 0.020290, 0.000082048, -0.054206, -0.19932", \
+                        "0.031310, 0.030323, 0.027630, 0.020206, 0.0000014880, -0.054272, -0.19939", \
+                        "0.031777, 0.030786, 0.028080, 0.020654, 0.00044706, -0.053832, -0.19894", \
+                        "0.033250, 0.032253, 0.029546, 0.022123, 0.0019164, -0.052359, -0.19746");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11950, 0.14245, 0.20073, 0.35125, 0.74794, 1.8046, 4.6253", \
-                        "0.12468, 0.14752, 0.20588, 0.35659, 0.75345, 1.8102, 4.6309", \
-                        "0.13616, 0.15888, 0.21734, 0.36857, 0.76601, 1.8231, 4.6439", \
-                        "0.16011, 0.18283, 0.24115, 0.39278, 0.79110, 1.8488, 4.6699", \
-                        "0.20280, 0.22541, 0.28348, 0.43506, 0.83398, 1.8925, 4.7141", \
-                        "0.27689, 0.29960, 0.35760, 0.50897, 0.90792, 1.9672, 4.7896", \
-                        "0.41621, 0.43954, 0.49746, 0.64769, 1.0462, 2.1058, 4.9290");
+                    values ("0.13072, 0.15383, 0.21337, 0.36889, 0.77947, 1.8735, 4.7941", \
+                        "0.13607, 0.15916, 0.21873, 0.37441, 0.78508, 1.8792, 4.7997", \
+                        "0.14749, 0.17062, 0.23047, 0.38675, 0.79791, 1.8921, 4.8128", \
+                        "0.17158, 0.19454, 0.25444, 0.41131, 0.82335, 1.9181, 4.8390", \
+                        "0.21445, 0.23744, 0.29709, 0.45398, 0.86674, 1.9624, 4.8837", \
+                        "0.28896, 0.31199, 0.37136, 0.52824, 0.94118, 2.0376, 4.9596", \
+                        "0.42683, 0.45007, 0.50914, 0.66496, 1.0777, 2.1746, 5.0974");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.38337, 0.39493, 0.41976, 0.46850, 0.56592, 0.78709, 1.3576", \
-                        "0.38247, 0.39409, 0.41887, 0.46763, 0.56507, 0.78631, 1.3569", \
-                        "0.38983, 0.40143, 0.42615, 0.47487, 0.57231, 0.79356, 1.3642", \
-                        "0.41847, 0.42998, 0.45469, 0.50337, 0.60080, 0.82207, 1.3926", \
-                        "0.48588, 0.49741, 0.52208, 0.57071, 0.66814, 0.88941, 1.4600", \
-                        "0.59981, 0.61133, 0.63599, 0.68465, 0.78204, 1.0033, 1.5740", \
-                        "0.77648, 0.78806, 0.81285, 0.86174, 0.95971, 1.1821, 1.7535");
+                    values ("0.38629, 0.39759, 0.42215, 0.47186, 0.57392, 0.81036, 1.4242", \
+                        "0.38526, 0.39641, 0.42102, 0.47073, 0.57285, 0.80933, 1.4232", \
+                        "0.39187, 0.40314, 0.42766, 0.47734, 0.57946, 0.81597, 1.4300", \
+                        "0.41968, 0.43086, 0.45536, 0.50499, 0.60708, 0.84359, 1.4575", \
+                        "0.48483, 0.49594, 0.52038, 0.57001, 0.67208, 0.90860, 1.5226", \
+                        "0.59375, 0.60486, 0.62927, 0.67882, 0.78085, 1.0174, 1.6315", \
+                        "0.76193, 0.77311, 0.79770, 0.84761, 0.95028, 1.1881, 1.8029");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.093284, 0.12144, 0.19654, 0.39812, 0.93715, 2.3774, 6.2235", \
-                        "0.093310, 0.12154, 0.19681, 0.39813, 0.93715, 2.3774, 6.2235", \
-                        "0.093336, 0.12161, 0.19681, 0.39811, 0.93714, 2.3775, 6.2236", \
-                        "0.093392, 0.12156, 0.19670, 0.39816, 0.93708, 2.3775, 6.2236", \
-                        "0.095015, 0.12266, 0.19731, 0.39819, 0.93710, 2.3774, 6.2236", \
-                        "0.098602, 0.12565, 0.19893, 0.39916, 0.93738, 2.3775, 6.2236", \
-                        "0.11081, 0.13429, 0.20271, 0.39976, 0.93822, 2.3777, 6.2237");
+                    values ("0.10848, 0.13772, 0.21642, 0.42662, 0.98647, 2.4819, 6.4758", \
+                        "0.10839, 0.13780, 0.21661, 0.42654, 0.98643, 2.4819, 6.4758", \
+                        "0.10844, 0.13762, 0.21653, 0.42649, 0.98641, 2.4819, 6.4758", \
+                        "0.10839, 0.13773, 0.21652, 0.42663, 0.98648, 2.4819, 6.4757", \
+                        "0.11012, 0.13897, 0.21710, 0.42663, 0.98650, 2.4819, 6.4758", \
+                        "0.11311, 0.14120, 0.21859, 0.42743, 0.98669, 2.4820, 6.4757", \
+                        "0.12160, 0.14712, 0.22097, 0.42816, 0.98757, 2.4823, 6.4758");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052216, 0.059355, 0.076199, 0.11582, 0.21437, 0.48530, 1.2419", \
-                        "0.052239, 0.059313, 0.076217, 0.11589, 0.21439, 0.48528, 1.2417", \
-                        "0.052186, 0.059299, 0.076255, 0.11585, 0.21441, 0.48546, 1.2416", \
-                        "0.052253, 0.059391, 0.076256, 0.11585, 0.21441, 0.48545, 1.2420", \
-                        "0.052231, 0.059395, 0.076278, 0.11589, 0.21442, 0.48546, 1.2418", \
-                        "0.052423, 0.059541, 0.076280, 0.11600, 0.21449, 0.48545, 1.2417", \
-                        "0.052661, 0.059833, 0.076837, 0.11665, 0.21559, 0.48739, 1.2429");
+                    values ("0.056577, 0.063829, 0.081588, 0.12435, 0.23285, 0.53187, 1.3617", \
+                        "0.056686, 0.063879, 0.081718, 0.12445, 0.23277, 0.53209, 1.3617", \
+                        "0.056614, 0.063840, 0.081706, 0.12445, 0.23289, 0.53175, 1.3616", \
+                        "0.056648, 0.063844, 0.081719, 0.12449, 0.23283, 0.53193, 1.3618", \
+                        "0.056683, 0.063889, 0.081681, 0.12445, 0.23283, 0.53179, 1.3612", \
+                        "0.056925, 0.064057, 0.081848, 0.12447, 0.23274, 0.53199, 1.3615", \
+                        "0.057126, 0.064372, 0.082301, 0.12528, 0.23410, 0.53399, 1.3625");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10809, 0.12979, 0.18631, 0.33537, 0.73148, 1.7879, 4.6085", \
-                        "0.11210, 0.13400, 0.19105, 0.34081, 0.73743, 1.7942, 4.6148", \
-                        "0.12430, 0.14595, 0.20311, 0.35357, 0.75100, 1.8083, 4.6292", \
-                        "0.15225, 0.17379, 0.23055, 0.38090, 0.77910, 1.8372, 4.6586", \
-                        "0.20964, 0.23357, 0.29074, 0.44060, 0.83875, 1.8978, 4.7200", \
-                        "0.30450, 0.33760, 0.41326, 0.57724, 0.97534, 2.0346, 4.8579", \
-                        "0.45069, 0.50360, 0.61791, 0.84422, 1.2909, 2.3511, 5.1751");
+                    values ("0.12179, 0.14437, 0.20327, 0.35795, 0.76827, 1.8622, 4.7828", \
+                        "0.12576, 0.14856, 0.20799, 0.36336, 0.77416, 1.8684, 4.7890", \
+                        "0.13744, 0.16027, 0.21992, 0.37605, 0.78767, 1.8824, 4.8032", \
+                        "0.16530, 0.18766, 0.24695, 0.40320, 0.81570, 1.9112, 4.8326", \
+                        "0.22392, 0.24774, 0.30675, 0.46235, 0.87498, 1.9715, 4.8937", \
+                        "0.32290, 0.35559, 0.43144, 0.59816, 1.0106, 2.1076, 5.0308", \
+                        "0.47939, 0.53018, 0.64216, 0.86905, 1.3244, 2.4223, 5.3464");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026441, 0.031224, 0.043348, 0.074285, 0.15500, 0.36893, 0.93901", \
-                        "0.031741, 0.036503, 0.048629, 0.079579, 0.16031, 0.37423, 0.94432", \
-                        "0.044631, 0.049183, 0.061160, 0.092107, 0.17285, 0.38677, 0.95688", \
-                        "0.067582, 0.074497, 0.089801, 0.12142, 0.20209, 0.41601, 0.98596", \
-                        "0.099923, 0.11096, 0.13530, 0.18297, 0.27006, 0.48374, 1.0535", \
-                        "0.14056, 0.15836, 0.19776, 0.27469, 0.40939, 0.64062, 1.2098", \
-                        "0.17839, 0.20749, 0.27185, 0.39738, 0.61502, 0.96909, 1.5717");
+                    values ("0.030457, 0.035629, 0.048780, 0.082338, 0.16984, 0.40132, 1.0173", \
+                        "0.035694, 0.040863, 0.054042, 0.087642, 0.17516, 0.40665, 1.0227", \
+                        "0.048438, 0.053460, 0.066535, 0.10018, 0.18775, 0.41921, 1.0353", \
+                        "0.073526, 0.080381, 0.095821, 0.12942, 0.21699, 0.44845, 1.0643", \
+                        "0.10934, 0.12029, 0.14459, 0.19298, 0.28456, 0.51580, 1.1316", \
+                        "0.15562, 0.17305, 0.21220, 0.28959, 0.42732, 0.67155, 1.2867", \
+                        "0.20192, 0.23019, 0.29342, 0.41921, 0.64109, 1.0058, 1.6457");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091013, 0.11968, 0.19560, 0.39755, 0.93703, 2.3774, 6.2235", \
-                        "0.091084, 0.11966, 0.19554, 0.39757, 0.93707, 2.3774, 6.2235", \
-                        "0.091147, 0.11950, 0.19558, 0.39769, 0.93711, 2.3774, 6.2235", \
-                        "0.091396, 0.11974, 0.19545, 0.39771, 0.93712, 2.3774, 6.2235", \
-                        "0.10549, 0.13012, 0.20002, 0.39775, 0.93714, 2.3774, 6.2236", \
-                        "0.15210, 0.17851, 0.24431, 0.41828, 0.93711, 2.3775, 6.2236", \
-                        "0.25194, 0.28401, 0.35957, 0.53534, 0.99031, 2.3775, 6.2236");
+                    values ("0.10802, 0.13781, 0.21639, 0.42636, 0.98638, 2.4819, 6.4758", \
+                        "0.10798, 0.13779, 0.21658, 0.42635, 0.98629, 2.4819, 6.4758", \
+                        "0.10807, 0.13764, 0.21650, 0.42640, 0.98637, 2.4819, 6.4757", \
+                        "0.10798, 0.13745, 0.21653, 0.42639, 0.98638, 2.4819, 6.4757", \
+                        "0.12027, 0.14660, 0.21976, 0.42631, 0.98635, 2.4819, 6.4757", \
+                        "0.16880, 0.19529, 0.26162, 0.44445, 0.98633, 2.4820, 6.4758", \
+                        "0.27194, 0.30332, 0.37920, 0.55900, 1.0353, 2.4820, 6.4759");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022487, 0.028089, 0.043119, 0.083041, 0.19011, 0.47632, 1.2405", \
-                        "0.022111, 0.027889, 0.042985, 0.083045, 0.19007, 0.47611, 1.2405", \
-                        "0.024072, 0.029055, 0.043056, 0.082986, 0.19007, 0.47634, 1.2401", \
-                        "0.036805, 0.041710, 0.052880, 0.086319, 0.19005, 0.47627, 1.2405", \
-                        "0.061057, 0.068413, 0.084472, 0.11654, 0.20067, 0.47631, 1.2405", \
-                        "0.10551, 0.11716, 0.14182, 0.18880, 0.27475, 0.49824, 1.2405", \
-                        "0.18697, 0.20643, 0.24598, 0.31887, 0.44571, 0.66565, 1.2778");
+                    values ("0.027606, 0.033828, 0.050521, 0.095059, 0.21361, 0.52842, 1.3676", \
+                        "0.027316, 0.033636, 0.050469, 0.095123, 0.21364, 0.52842, 1.3675", \
+                        "0.028599, 0.034318, 0.050351, 0.095144, 0.21369, 0.52875, 1.3679", \
+                        "0.041605, 0.046578, 0.059099, 0.097303, 0.21369, 0.52853, 1.3679", \
+                        "0.068076, 0.075470, 0.091666, 0.12574, 0.22164, 0.52878, 1.3679", \
+                        "0.11687, 0.12816, 0.15254, 0.20060, 0.29153, 0.54599, 1.3678", \
+                        "0.20553, 0.22342, 0.26213, 0.33570, 0.46688, 0.70421, 1.3964");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0084221, 0.0095135, 0.012425, 0.020099, 0.040478, 0.094144, 0.22906", \
-                        "0.0082748, 0.0094011, 0.012337, 0.020054, 0.040454, 0.094141, 0.22908", \
-                        "0.0081625, 0.0092816, 0.012208, 0.019954, 0.040417, 0.094148, 0.22911", \
-                        "0.0080554, 0.0091535, 0.012084, 0.019820, 0.040313, 0.094096, 0.22921", \
-                        "0.0079875, 0.0090777, 0.011979, 0.019689, 0.040178, 0.094072, 0.22947", \
-                        "0.0079539, 0.0090374, 0.011925, 0.019603, 0.040053, 0.094039, 0.23007", \
-                        "0.0081266, 0.0091788, 0.012012, 0.019631, 0.040014, 0.094106, 0.23135");
+                    values ("0.0094195, 0.010523, 0.013425, 0.021088, 0.041457, 0.094809, 0.22703", \
+                        "0.0092940, 0.010412, 0.013343, 0.021041, 0.041435, 0.094806, 0.22705", \
+                        "0.0091606, 0.010273, 0.013217, 0.020954, 0.041391, 0.094798, 0.22710", \
+                        "0.0090528, 0.010156, 0.013080, 0.020824, 0.041307, 0.094785, 0.22723", \
+                        "0.0089831, 0.010073, 0.012974, 0.020687, 0.041178, 0.094771, 0.22755", \
+                        "0.0089402, 0.010023, 0.012909, 0.020594, 0.041047, 0.094787, 0.22829", \
+                        "0.0091054, 0.010160, 0.012992, 0.020613, 0.040999, 0.094921, 0.22987");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00083004, -0.00023838, -0.0030913, -0.010702, -0.031047, -0.085377, -0.23050", \
-                        "0.00075310, -0.00030672, -0.0031505, -0.010762, -0.031103, -0.085434, -0.23059", \
-                        "0.00064485, -0.00040208, -0.0032342, -0.010820, -0.031149, -0.085477, -0.23064", \
-                        "0.00051458, -0.00052659, -0.0033299, -0.010886, -0.031192, -0.085505, -0.23062", \
-                        "0.00041032, -0.00063372, -0.0034342, -0.010972, -0.031240, -0.085530, -0.23063", \
-                        "0.00048703, -0.00058231, -0.0034272, -0.011004, -0.031278, -0.085553, -0.23064", \
-                        "0.0010511, -0.000060672, -0.0029977, -0.010727, -0.031145, -0.085493, -0.23061");
+                    values ("0.00080230, -0.00026384, -0.0031137, -0.010729, -0.031074, -0.085408, -0.23053", \
+                        "0.00072892, -0.00033285, -0.0031766, -0.010786, -0.031127, -0.085462, -0.23058", \
+                        "0.00062766, -0.00042553, -0.0032536, -0.010847, -0.031176, -0.085503, -0.23062", \
+                        "0.00049393, -0.00054653, -0.0033523, -0.010916, -0.031220, -0.085535, -0.23065", \
+                        "0.00038744, -0.00065732, -0.0034589, -0.010999, -0.031270, -0.085562, -0.23066", \
+                        "0.00044911, -0.00061794, -0.0034595, -0.011033, -0.031307, -0.085584, -0.23067", \
+                        "0.00098641, -0.00012247, -0.0030521, -0.010772, -0.031180, -0.085526, -0.23064");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_125C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10809, 0.12979, 0.18631, 0.33537, 0.73148, 1.7879, 4.6085", \
-                        "0.11210, 0.13400, 0.19105, 0.34081, 0.73743, 1.7942, 4.6148", \
-                        "0.12430, 0.14595, 0.20311, 0.35357, 0.75100, 1.8083, 4.6292", \
-                        "0.15225, 0.17379, 0.23055, 0.38090, 0.77910, 1.8372, 4.6586", \
-                        "0.20964, 0.23357, 0.29074, 0.44060, 0.83875, 1.8978, 4.7200", \
-                        "0.30450, 0.33760, 0.41326, 0.57724, 0.97534, 2.0346, 4.8579", \
-                        "0.45069, 0.50360, 0.61791, 0.84422, 1.2909, 2.3511, 5.1751");
+                    values ("0.12179, 0.14437, 0.20327, 0.35795, 0.76827, 1.8622, 4.7828", \
+                        "0.12576, 0.14856, 0.20799, 0.36336, 0.77416, 1.8684, 4.7890", \
+                        "0.13744, 0.16027, 0.21992, 0.37605, 0.78767, 1.8824, 4.8032", \
+                        "0.16530, 0.18766, 0.24695, 0.40320, 0.81570, 1.9112, 4.8326", \
+                        "0.22392, 0.24774, 0.30675, 0.46235, 0.87498, 1.9715, 4.8937", \
+                        "0.32290, 0.35559, 0.43144, 0.59816, 1.0106, 2.1076, 5.0308", \
+                        "0.47939, 0.53018, 0.64216, 0.86905, 1.3244, 2.4223, 5.3464");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026441, 0.031224, 0.043348, 0.074285, 0.15500, 0.36893, 0.93901", \
-                        "0.031741, 0.036503, 0.048629, 0.079579, 0.16031, 0.37423, 0.94432", \
-                        "0.044631, 0.049183, 0.061160, 0.092107, 0.17285, 0.38677, 0.95688", \
-                        "0.067582, 0.074497, 0.089801, 0.12142, 0.20209, 0.41601, 0.98596", \
-                        "0.099923, 0.11096, 0.13530, 0.18297, 0.27006, 0.48374, 1.0535", \
-                        "0.14056, 0.15836, 0.19776, 0.27469, 0.40939, 0.64062, 1.2098", \
-                        "0.17839, 0.20749, 0.27185, 0.39738, 0.61502, 0.96909, 1.5717");
+                    values ("0.030457, 0.035629, 0.048780, 0.082338, 0.16984, 0.40132, 1.0173", \
+                        "0.035694, 0.040863, 0.054042, 0.087642, 0.17516, 0.40665, 1.0227", \
+                        "0.048438, 0.053460, 0.066535, 0.10018, 0.18775, 0.41921, 1.0353", \
+                        "0.073526, 0.080381, 0.095821, 0.12942, 0.21699, 0.44845, 1.0643", \
+                        "0.10934, 0.12029, 0.14459, 0.19298, 0.28456, 0.51580, 1.1316", \
+                        "0.15562, 0.17305, 0.21220, 0.28959, 0.42732, 0.67155, 1.2867", \
+                        "0.20192, 0.23019, 0.29342, 0.41921, 0.64109, 1.0058, 1.6457");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.091013, 0.11968, 0.19560, 0.39755, 0.93703, 2.3774, 6.2235", \
-                        "0.091084, 0.11966, 0.19554, 0.39757, 0.93707, 2.3774, 6.2235", \
-                        "0.091147, 0.11950, 0.19558, 0.39769, 0.93711, 2.3774, 6.2235", \
-                        "0.091396, 0.11974, 0.19545, 0.39771, 0.93712, 2.3774, 6.2235", \
-                        "0.10549, 0.13012, 0.20002, 0.39775, 0.93714, 2.3774, 6.2236", \
-                        "0.15210, 0.17851, 0.24431, 0.41828, 0.93711, 2.3775, 6.2236", \
-                        "0.25194, 0.28401, 0.35957, 0.53534, 0.99031, 2.3775, 6.2236");
+                    values ("0.10802, 0.13781, 0.21639, 0.42636, 0.98638, 2.4819, 6.4758", \
+                        "0.10798, 0.13779, 0.21658, 0.42635, 0.98629, 2.4819, 6.4758", \
+                        "0.10807, 0.13764, 0.21650, 0.42640, 0.98637, 2.4819, 6.4757", \
+                        "0.10798, 0.13745, 0.21653, 0.42639, 0.98638, 2.4819, 6.4757", \
+                        "0.12027, 0.14660, 0.21976, 0.42631, 0.98635, 2.4819, 6.4757", \
+                        "0.16880, 0.19529, 0.26162, 0.44445, 0.98633, 2.4820, 6.4758", \
+                        "0.27194, 0.30332, 0.37920, 0.55900, 1.0353, 2.4820, 6.4759");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022487, 0.028089, 0.043119, 0.083041, 0.19011, 0.47632, 1.2405", \
-                        "0.022111, 0.027889, 0.042985, 0.083045, 0.19007, 0.47611, 1.2405", \
-                        "0.024072, 0.029055, 0.043056, 0.082986, 0.19007, 0.47634, 1.2401", \
-                        "0.036805, 0.041710, 0.052880, 0.086319, 0.19005, 0.47627, 1.2405", \
-                        "0.061057, 0.068413, 0.084472, 0.11654, 0.20067, 0.47631, 1.2405", \
-                        "0.10551, 0.11716, 0.14182, 0.18880, 0.27475, 0.49824, 1.2405", \
-                        "0.18697, 0.20643, 0.24598, 0.31887, 0.44571, 0.66565, 1.2778");
+                    values ("0.027606, 0.033828, 0.050521, 0.095059, 0.21361, 0.52842, 1.3676", \
+                        "0.027316, 0.033636, 0.050469, 0.095123, 0.21364, 0.52842, 1.3675", \
+                        "0.028599, 0.034318, 0.050351, 0.095144, 0.21369, 0.52875, 1.3679", \
+                        "0.041605, 0.046578, 0.059099, 0.097303, 0.21369, 0.52853, 1.3679", \
+                        "0.068076, 0.075470, 0.091666, 0.12574, 0.22164, 0.52878, 1.3679", \
+                        "0.11687, 0.12816, 0.15254, 0.20060, 0.29153, 0.54599, 1.3678", \
+                        "0.20553, 0.22342, 0.26213, 0.33570, 0.46688, 0.70421, 1.3964");
                 }
             }
         }

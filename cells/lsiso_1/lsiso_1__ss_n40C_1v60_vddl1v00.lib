@@ -54,11 +54,11 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v00") {
         area : 47.546;
         cell_leakage_power : 0.013795;
         leakage_power () {
-            value : 0.012657;
+            value : 0.012656;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.012657;
+            value : 0.012656;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v00") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0036224;
-            rise_capacitance : 0.0040444;
-            fall_capacitance : 0.0032005;
+            capacitance : 0.0037233;
+            rise_capacitance : 0.0040836;
+            fall_capacitance : 0.0033630;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v00") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0019957;
-            rise_capacitance : 0.0019921;
-            fall_capacitance : 0.0019993;
+            capacitance : 0.0021070;
+            rise_capacitance : 0.0021017;
+            fall_capacitance : 0.0021123;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.028638;
+            max_capacitance : 0.026671;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.60535, 0.63831, 0.72322, 0.95124, 1.5573, 3.1680, 7.4611", \
-                        "0.61201, 0.64490, 0.72976, 0.95776, 1.5638, 3.1745, 7.4677", \
-                        "0.62821, 0.66122, 0.74608, 0.97413, 1.5802, 3.1909, 7.4840", \
-                        "0.67106, 0.70401, 0.78891, 1.0169, 1.6230, 3.2339, 7.5271", \
-                        "0.77725, 0.81011, 0.89529, 1.1230, 1.7286, 3.3395, 7.6333", \
-                        "1.0359, 1.0686, 1.1537, 1.3807, 1.9859, 3.5968, 7.8914", \
-                        "1.6931, 1.7258, 1.8103, 2.0367, 2.6404, 4.2513, 8.5471");
+                    values ("0.53540, 0.56894, 0.65807, 0.89516, 1.5220, 3.1874, 7.6273", \
+                        "0.54213, 0.57567, 0.66474, 0.90184, 1.5288, 3.1942, 7.6341", \
+                        "0.55989, 0.59340, 0.68248, 0.91951, 1.5466, 3.2122, 7.6521", \
+                        "0.60476, 0.63827, 0.72733, 0.96421, 1.5912, 3.2570, 7.6970", \
+                        "0.71315, 0.74648, 0.83563, 1.0721, 1.6989, 3.3648, 7.8051", \
+                        "0.97104, 1.0045, 1.0932, 1.3292, 1.9553, 3.6213, 8.0626", \
+                        "1.6047, 1.6379, 1.7265, 1.9619, 2.5870, 4.2527, 8.6951");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("21.835, 21.845, 21.866, 21.908, 21.990, 22.180, 22.633", \
-                        "21.798, 21.809, 21.832, 21.875, 21.958, 22.145, 22.599", \
-                        "21.732, 21.742, 21.766, 21.809, 21.892, 22.080, 22.535", \
-                        "21.639, 21.650, 21.674, 21.717, 21.796, 21.988, 22.441", \
-                        "21.582, 21.593, 21.617, 21.660, 21.743, 21.930, 22.385", \
-                        "21.682, 21.694, 21.717, 21.761, 21.853, 22.031, 22.487", \
-                        "22.182, 22.193, 22.218, 22.281, 22.359, 22.531, 22.985");
+                    values ("19.053, 19.063, 19.084, 19.128, 19.217, 19.417, 19.917", \
+                        "19.019, 19.030, 19.052, 19.093, 19.183, 19.385, 19.887", \
+                        "18.962, 18.973, 18.997, 19.041, 19.129, 19.329, 19.831", \
+                        "18.887, 18.898, 18.924, 18.967, 19.056, 19.257, 19.759", \
+                        "18.857, 18.867, 18.889, 18.930, 19.028, 19.222, 19.726", \
+                        "18.983, 18.995, 19.015, 19.061, 19.154, 19.351, 19.854", \
+                        "19.520, 19.531, 19.554, 19.597, 19.680, 19.867, 20.371");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15836, 0.18478, 0.27865, 0.56545, 1.3426, 3.4211, 8.9713", \
-                        "0.15835, 0.18469, 0.27858, 0.56545, 1.3426, 3.4211, 8.9713", \
-                        "0.15777, 0.18445, 0.27871, 0.56541, 1.3426, 3.4211, 8.9713", \
-                        "0.15764, 0.18439, 0.27868, 0.56549, 1.3426, 3.4210, 8.9713", \
-                        "0.15693, 0.18377, 0.27853, 0.56548, 1.3426, 3.4210, 8.9713", \
-                        "0.15501, 0.18315, 0.27836, 0.56549, 1.3426, 3.4211, 8.9714", \
-                        "0.15517, 0.18338, 0.27844, 0.56556, 1.3426, 3.4211, 8.9713");
+                    values ("0.15992, 0.19560, 0.30233, 0.60258, 1.4067, 3.5563, 9.2968", \
+                        "0.15966, 0.19547, 0.30232, 0.60261, 1.4067, 3.5564, 9.2967", \
+                        "0.15953, 0.19520, 0.30230, 0.60263, 1.4067, 3.5563, 9.2968", \
+                        "0.15936, 0.19512, 0.30235, 0.60265, 1.4067, 3.5563, 9.2967", \
+                        "0.15890, 0.19500, 0.30218, 0.60263, 1.4067, 3.5563, 9.2967", \
+                        "0.15862, 0.19463, 0.30226, 0.60268, 1.4068, 3.5564, 9.2968", \
+                        "0.15779, 0.19437, 0.30223, 0.60291, 1.4067, 3.5564, 9.2968");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049763, 0.055933, 0.069667, 0.10097, 0.17636, 0.38287, 0.96764", \
-                        "0.049763, 0.055935, 0.069722, 0.10098, 0.17634, 0.38289, 0.96768", \
-                        "0.050026, 0.056020, 0.069745, 0.10101, 0.17634, 0.38287, 0.96766", \
-                        "0.050033, 0.055838, 0.069763, 0.10105, 0.17639, 0.38287, 0.96765", \
-                        "0.049951, 0.056064, 0.069791, 0.10106, 0.17634, 0.38288, 0.96766", \
-                        "0.049874, 0.056070, 0.069793, 0.10105, 0.17645, 0.38289, 0.96758", \
-                        "0.050081, 0.055864, 0.069777, 0.10105, 0.17644, 0.38293, 0.96763");
+                    values ("0.053511, 0.059724, 0.074113, 0.10823, 0.19288, 0.42648, 1.0818", \
+                        "0.053630, 0.059602, 0.074143, 0.10819, 0.19288, 0.42643, 1.0821", \
+                        "0.053572, 0.059813, 0.074207, 0.10821, 0.19288, 0.42642, 1.0819", \
+                        "0.053534, 0.059743, 0.074227, 0.10827, 0.19289, 0.42653, 1.0818", \
+                        "0.053611, 0.059629, 0.074256, 0.10820, 0.19291, 0.42639, 1.0818", \
+                        "0.053576, 0.059892, 0.074271, 0.10831, 0.19293, 0.42640, 1.0818", \
+                        "0.053594, 0.059763, 0.074229, 0.10825, 0.19293, 0.42647, 1.0818");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043975, 0.044983, 0.047774, 0.055424, 0.075842, 0.12447, 0.21827", \
-                        "0.043772, 0.044812, 0.047605, 0.055251, 0.075640, 0.12428, 0.21821", \
-                        "0.043473, 0.044480, 0.047275, 0.054920, 0.075346, 0.12402, 0.21801", \
-                        "0.043185, 0.044184, 0.046981, 0.054637, 0.075067, 0.12384, 0.21800", \
-                        "0.043169, 0.044160, 0.046982, 0.054632, 0.075051, 0.12398, 0.21849", \
-                        "0.044307, 0.045304, 0.048125, 0.055744, 0.076185, 0.12538, 0.22053", \
-                        "0.051995, 0.053002, 0.055799, 0.063411, 0.083773, 0.13322, 0.22910");
+                    values ("0.034318, 0.035386, 0.038266, 0.045969, 0.066358, 0.11377, 0.20117", \
+                        "0.034093, 0.035161, 0.038035, 0.045741, 0.066136, 0.11357, 0.20103", \
+                        "0.033828, 0.034898, 0.037774, 0.045477, 0.065880, 0.11336, 0.20091", \
+                        "0.033677, 0.034747, 0.037619, 0.045318, 0.065721, 0.11329, 0.20100", \
+                        "0.033844, 0.034901, 0.037788, 0.045475, 0.065883, 0.11361, 0.20164", \
+                        "0.034980, 0.036046, 0.038910, 0.046587, 0.066987, 0.11503, 0.20373", \
+                        "0.040753, 0.041811, 0.044684, 0.052352, 0.072719, 0.12114, 0.21086");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.33555, 0.33450, 0.33176, 0.32431, 0.30407, 0.25048, 0.10511", \
-                        "0.33336, 0.33253, 0.32954, 0.32233, 0.30201, 0.24821, 0.10304", \
-                        "0.32930, 0.32835, 0.32564, 0.31839, 0.29801, 0.24437, 0.098957", \
-                        "0.32275, 0.32185, 0.31924, 0.31194, 0.29149, 0.23798, 0.092634", \
-                        "0.31528, 0.31431, 0.31170, 0.30433, 0.28422, 0.23037, 0.085078", \
-                        "0.30841, 0.30755, 0.30487, 0.29748, 0.27761, 0.22343, 0.078213", \
-                        "0.30304, 0.30207, 0.29950, 0.29269, 0.27255, 0.21818, 0.072791");
+                    values ("0.25888, 0.25788, 0.25507, 0.24766, 0.22754, 0.17350, 0.028088", \
+                        "0.25700, 0.25605, 0.25329, 0.24571, 0.22564, 0.17172, 0.026450", \
+                        "0.25366, 0.25271, 0.25005, 0.24264, 0.22248, 0.16843, 0.023140", \
+                        "0.24843, 0.24746, 0.24492, 0.23745, 0.21735, 0.16336, 0.018059", \
+                        "0.24254, 0.24155, 0.23883, 0.23125, 0.21145, 0.15721, 0.012037", \
+                        "0.23701, 0.23609, 0.23325, 0.22591, 0.20602, 0.15174, 0.0065287", \
+                        "0.23321, 0.23220, 0.22950, 0.22210, 0.20187, 0.14747, 0.0021749");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.60535, 0.63831, 0.72322, 0.95124, 1.5573, 3.1680, 7.4611", \
-                        "0.61201, 0.64490, 0.72976, 0.95776, 1.5638, 3.1745, 7.4677", \
-                        "0.62821, 0.66122, 0.74608, 0.97413, 1.5802, 3.1909, 7.4840", \
-                        "0.67106, 0.70401, 0.78891, 1.0169, 1.6230, 3.2339, 7.5271", \
-                        "0.77725, 0.81011, 0.89529, 1.1230, 1.7286, 3.3395, 7.6333", \
-                        "1.0359, 1.0686, 1.1537, 1.3807, 1.9859, 3.5968, 7.8914", \
-                        "1.6931, 1.7258, 1.8103, 2.0367, 2.6404, 4.2513, 8.5471");
+                    values ("0.53540, 0.56894, 0.65807, 0.89516, 1.5220, 3.1874, 7.6273", \
+                        "0.54213, 0.57567, 0.66474, 0.90184, 1.5288, 3.1942, 7.6341", \
+                        "0.55989, 0.59340, 0.68248, 0.91951, 1.5466, 3.2122, 7.6521", \
+                        "0.60476, 0.63827, 0.72733, 0.96421, 1.5912, 3.2570, 7.6970", \
+                        "0.71315, 0.74648, 0.83563, 1.0721, 1.6989, 3.3648, 7.8051", \
+                        "0.97104, 1.0045, 1.0932, 1.3292, 1.9553, 3.6213, 8.0626", \
+                        "1.6047, 1.6379, 1.7265, 1.9619, 2.5870, 4.2527, 8.6951");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("21.835, 21.845, 21.866, 21.908, 21.990, 22.180, 22.633", \
-                        "21.798, 21.809, 21.832, 21.875, 21.958, 22.145, 22.599", \
-                        "21.732, 21.742, 21.766, 21.809, 21.892, 22.080, 22.535", \
-                        "21.639, 21.650, 21.674, 21.717, 21.796, 21.988, 22.441", \
-                        "21.582, 21.593, 21.617, 21.660, 21.743, 21.930, 22.385", \
-                        "21.682, 21.694, 21.717, 21.761, 21.853, 22.031, 22.487", \
-                        "22.182, 22.193, 22.218, 22.281, 22.359, 22.531, 22.985");
+                    values ("19.053, 19.063, 19.084, 19.128, 19.217, 19.417, 19.917", \
+                        "19.019, 19.030, 19.052, 19.093, 19.183, 19.385, 19.887", \
+                        "18.962, 18.973, 18.997, 19.041, 19.129, 19.329, 19.831", \
+                        "18.887, 18.898, 18.924, 18.967, 19.056, 19.257, 19.759", \
+                        "18.857, 18.867, 18.889, 18.930, 19.028, 19.222, 19.726", \
+                        "18.983, 18.995, 19.015, 19.061, 19.154, 19.351, 19.854", \
+                        "19.520, 19.531, 19.554, 19.597, 19.680, 19.867, 20.371");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15836, 0.18478, 0.27865, 0.56545, 1.3426, 3.4211, 8.9713", \
-                        "0.15835, 0.18469, 0.27858, 0.56545, 1.3426, 3.4211, 8.9713", \
-                        "0.15777, 0.18445, 0.27871, 0.56541, 1.3426, 3.4211, 8.9713", \
-                        "0.15764, 0.18439, 0.27868, 0.56549, 1.3426, 3.4210, 8.9713", \
-                        "0.15693, 0.18377, 0.27853, 0.56548, 1.3426, 3.4210, 8.9713", \
-                        "0.15501, 0.18315, 0.27836, 0.56549, 1.3426, 3.4211, 8.9714", \
-                        "0.15517, 0.18338, 0.27844, 0.56556, 1.3426, 3.4211, 8.9713");
+                    values ("0.15992, 0.19560, 0.30233, 0.60258, 1.4067, 3.5563, 9.2968", \
+                        "0.15966, 0.19547, 0.30232, 0.60261, 1.4067, 3.5564, 9.2967", \
+                        "0.15953, 0.19520, 0.30230, 0.60263, 1.4067, 3.5563, 9.2968", \
+                        "0.15936, 0.19512, 0.30235, 0.60265, 1.4067, 3.5563, 9.2967", \
+                        "0.15890, 0.19500, 0.30218, 0.60263, 1.4067, 3.5563, 9.2967", \
+                        "0.15862, 0.19463, 0.30226, 0.60268, 1.4068, 3.5564, 9.2968", \
+                        "0.15779, 0.19437, 0.30223, 0.60291, 1.4067, 3.5564, 9.2968");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049763, 0.055933, 0.069667, 0.10097, 0.17636, 0.38287, 0.96764", \
-                        "0.049763, 0.055935, 0.069722, 0.10098, 0.17634, 0.38289, 0.96768", \
-                        "0.050026, 0.056020, 0.069745, 0.10101, 0.17634, 0.38287, 0.96766", \
-                        "0.050033, 0.055838, 0.069763, 0.10105, 0.17639, 0.38287, 0.96765", \
-                        "0.049951, 0.056064, 0.069791, 0.10106, 0.17634, 0.38288, 0.96766", \
-                        "0.049874, 0.056070, 0.069793, 0.10105, 0.17645, 0.38289, 0.96758", \
-                        "0.050081, 0.055864, 0.069777, 0.10105, 0.17644, 0.38293, 0.96763");
+                    values ("0.053511, 0.059724, 0.074113, 0.10823, 0.19288, 0.42648, 1.0818", \
+                        "0.053630, 0.059602, 0.074143, 0.10819, 0.19288, 0.42643, 1.0821", \
+                        "0.053572, 0.059813, 0.074207, 0.10821, 0.19288, 0.42642, 1.0819", \
+                        "0.053534, 0.059743, 0.074227, 0.10827, 0.19289, 0.42653, 1.0818", \
+                        "0.053611, 0.059629, 0.074256, 0.10820, 0.19291, 0.42639, 1.0818", \
+                        "0.053576, 0.059892, 0.074271, 0.10831, 0.19293, 0.42640, 1.0818", \
+                        "0.053594, 0.059763, 0.074229, 0.10825, 0.19293, 0.42647, 1.0818");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15064, 0.18354, 0.26971, 0.49663, 1.0993, 2.7066, 6.9977", \
-                        "0.15523, 0.18822, 0.27497, 0.50293, 1.1065, 2.7143, 7.0055", \
-                        "0.17068, 0.20338, 0.28993, 0.51851, 1.1233, 2.7319, 7.0237", \
-                        "0.21035, 0.24274, 0.32867, 0.55677, 1.1623, 2.7722, 7.0648", \
-                        "0.29945, 0.33167, 0.41714, 0.64441, 1.2493, 2.8601, 7.1540", \
-                        "0.49494, 0.53092, 0.61767, 0.84466, 1.4487, 3.0590, 7.3539", \
-                        "0.89308, 0.94364, 1.0582, 1.3052, 1.9100, 3.5198, 7.8145");
+                    values ("0.17088, 0.20508, 0.29442, 0.52926, 1.1527, 2.8151, 7.2536", \
+                        "0.17528, 0.20972, 0.29976, 0.53565, 1.1599, 2.8227, 7.2613", \
+                        "0.19023, 0.22442, 0.31448, 0.55125, 1.1767, 2.8404, 7.2793", \
+                        "0.22943, 0.26325, 0.35272, 0.58924, 1.2157, 2.8807, 7.3204", \
+                        "0.31812, 0.35175, 0.44067, 0.67629, 1.3024, 2.9685, 7.4095", \
+                        "0.51573, 0.55167, 0.64062, 0.87577, 1.5009, 3.1669, 7.6092", \
+                        "0.92127, 0.97060, 1.0847, 1.3354, 1.9610, 3.6263, 8.0688");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020133, 0.023917, 0.033571, 0.058259, 0.12281, 0.29416, 0.75118", \
-                        "0.026236, 0.029969, 0.039568, 0.064236, 0.12877, 0.30016, 0.75709", \
-                        "0.040346, 0.044279, 0.053637, 0.078201, 0.14273, 0.31406, 0.77103", \
-                        "0.064920, 0.071055, 0.084405, 0.11077, 0.17512, 0.34640, 0.80333", \
-                        "0.10465, 0.11452, 0.13596, 0.17720, 0.25030, 0.42118, 0.87786", \
-                        "0.16713, 0.18361, 0.21904, 0.28620, 0.40181, 0.59454, 1.0504", \
-                        "0.25910, 0.28781, 0.34864, 0.46152, 0.65023, 0.95235, 1.4497");
+                    values ("0.023651, 0.027854, 0.038571, 0.065983, 0.13770, 0.32791, 0.83431", \
+                        "0.029680, 0.033860, 0.044557, 0.071989, 0.14375, 0.33395, 0.84031", \
+                        "0.044116, 0.048116, 0.058606, 0.085984, 0.15777, 0.34798, 0.85430", \
+                        "0.070784, 0.076911, 0.090518, 0.11853, 0.19018, 0.38036, 0.88671", \
+                        "0.11410, 0.12389, 0.14546, 0.18768, 0.26505, 0.45482, 0.96102", \
+                        "0.18247, 0.19850, 0.23376, 0.30196, 0.42141, 0.62699, 1.1323", \
+                        "0.28364, 0.31138, 0.37119, 0.48483, 0.67872, 0.99328, 1.5289");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12211, 0.16320, 0.27249, 0.56407, 1.3425, 3.4211, 8.9713", \
-                        "0.12227, 0.16311, 0.27247, 0.56405, 1.3425, 3.4211, 8.9713", \
-                        "0.12231, 0.16312, 0.27240, 0.56398, 1.3425, 3.4211, 8.9713", \
-                        "0.12225, 0.16321, 0.27231, 0.56406, 1.3425, 3.4211, 8.9713", \
-                        "0.12228, 0.16314, 0.27242, 0.56408, 1.3425, 3.4210, 8.9713", \
-                        "0.14249, 0.17859, 0.27894, 0.56402, 1.3426, 3.4211, 8.9713", \
-                        "0.20542, 0.24510, 0.34119, 0.59251, 1.3426, 3.4211, 8.9714");
+                    values ("0.14491, 0.18724, 0.30021, 0.60171, 1.4067, 3.5564, 9.2968", \
+                        "0.14482, 0.18721, 0.30014, 0.60166, 1.4067, 3.5564, 9.2967", \
+                        "0.14477, 0.18718, 0.30021, 0.60172, 1.4067, 3.5563, 9.2968", \
+                        "0.14474, 0.18694, 0.30025, 0.60166, 1.4067, 3.5564, 9.2968", \
+                        "0.14492, 0.18715, 0.30020, 0.60166, 1.4067, 3.5564, 9.2967", \
+                        "0.16241, 0.20022, 0.30479, 0.60173, 1.4067, 3.5564, 9.2968", \
+                        "0.22786, 0.26719, 0.36427, 0.62695, 1.4067, 3.5564, 9.2967");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015390, 0.019827, 0.031485, 0.062443, 0.14543, 0.36762, 0.96135", \
-                        "0.015145, 0.019609, 0.031375, 0.062400, 0.14542, 0.36763, 0.96142", \
-                        "0.018121, 0.021625, 0.031888, 0.062329, 0.14542, 0.36761, 0.96147", \
-                        "0.028706, 0.032936, 0.042013, 0.066480, 0.14539, 0.36761, 0.96141", \
-                        "0.047810, 0.054376, 0.068275, 0.095050, 0.15718, 0.36766, 0.96137", \
-                        "0.083981, 0.094144, 0.11574, 0.15636, 0.22720, 0.39293, 0.96139", \
-                        "0.15497, 0.17204, 0.20663, 0.26852, 0.37432, 0.55313, 1.0072");
+                    values ("0.019484, 0.024526, 0.037824, 0.073115, 0.16718, 0.41728, 1.0834", \
+                        "0.019224, 0.024367, 0.037784, 0.073132, 0.16722, 0.41729, 1.0836", \
+                        "0.021474, 0.025726, 0.037974, 0.073167, 0.16733, 0.41730, 1.0837", \
+                        "0.032997, 0.037308, 0.047039, 0.076212, 0.16733, 0.41745, 1.0834", \
+                        "0.054665, 0.061136, 0.075258, 0.10331, 0.17669, 0.41730, 1.0836", \
+                        "0.094902, 0.10509, 0.12644, 0.16795, 0.24289, 0.43712, 1.0837", \
+                        "0.17380, 0.18965, 0.22269, 0.28531, 0.39545, 0.58754, 1.1182");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0076427, 0.0087543, 0.011670, 0.019346, 0.039712, 0.090288, 0.18978", \
-                        "0.0075262, 0.0086397, 0.011576, 0.019288, 0.039704, 0.090324, 0.18982", \
-                        "0.0074272, 0.0085331, 0.011465, 0.019188, 0.039638, 0.090313, 0.18988", \
-                        "0.0073476, 0.0084413, 0.011344, 0.019062, 0.039525, 0.090304, 0.19017", \
-                        "0.0072991, 0.0083860, 0.011275, 0.018962, 0.039410, 0.090368, 0.19081", \
-                        "0.0072629, 0.0083451, 0.011225, 0.018892, 0.039309, 0.090602, 0.19238", \
-                        "0.0072326, 0.0083152, 0.011191, 0.018845, 0.039248, 0.091177, 0.19591");
+                    values ("0.0086454, 0.0097517, 0.012656, 0.020321, 0.040656, 0.089937, 0.18203", \
+                        "0.0085261, 0.0096402, 0.012569, 0.020270, 0.040633, 0.089942, 0.18208", \
+                        "0.0084127, 0.0095185, 0.012448, 0.020178, 0.040584, 0.089955, 0.18219", \
+                        "0.0083286, 0.0094229, 0.012333, 0.020055, 0.040497, 0.089990, 0.18246", \
+                        "0.0082735, 0.0093599, 0.012251, 0.019942, 0.040377, 0.090108, 0.18318", \
+                        "0.0082353, 0.0093156, 0.012197, 0.019866, 0.040273, 0.090436, 0.18491", \
+                        "0.0082046, 0.0092832, 0.012160, 0.019816, 0.040212, 0.091202, 0.18880");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00036690, -0.00069626, -0.0035488, -0.011170, -0.031517, -0.085851, -0.23097", \
-                        "0.00032721, -0.00073645, -0.0035904, -0.011207, -0.031553, -0.085920, -0.23097", \
-                        "0.00026711, -0.00079407, -0.0036417, -0.011247, -0.031587, -0.085926, -0.23102", \
-                        "0.00018291, -0.00086609, -0.0036960, -0.011284, -0.031615, -0.085945, -0.23104", \
-                        "0.000077908, -0.00096688, -0.0037787, -0.011342, -0.031647, -0.085967, -0.23108", \
-                        "-0.000029957, -0.0010755, -0.0038798, -0.011427, -0.031698, -0.085988, -0.23109", \
-                        "-0.00010514, -0.0011576, -0.0039750, -0.011526, -0.031777, -0.086034, -0.23111");
+                    values ("0.00034534, -0.00072257, -0.0035745, -0.011192, -0.031538, -0.085876, -0.23099", \
+                        "0.00030523, -0.00076077, -0.0036107, -0.011227, -0.031572, -0.085909, -0.23103", \
+                        "0.00024903, -0.00081221, -0.0036555, -0.011265, -0.031606, -0.085941, -0.23106", \
+                        "0.00016987, -0.00088326, -0.0037120, -0.011306, -0.031636, -0.085966, -0.23108", \
+                        "0.000060561, -0.00098312, -0.0037951, -0.011363, -0.031669, -0.085985, -0.23110", \
+                        "-0.000047546, -0.0010928, -0.0038992, -0.011446, -0.031719, -0.086010, -0.23111", \
+                        "-0.00012549, -0.0011798, -0.0039955, -0.011546, -0.031798, -0.086055, -0.23113");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15064, 0.18354, 0.26971, 0.49663, 1.0993, 2.7066, 6.9977", \
-                        "0.15523, 0.18822, 0.27497, 0.50293, 1.1065, 2.7143, 7.0055", \
-                        "0.17068, 0.20338, 0.28993, 0.51851, 1.1233, 2.7319, 7.0237", \
-                        "0.21035, 0.24274, 0.32867, 0.55677, 1.1623, 2.7722, 7.0648", \
-                        "0.29945, 0.33167, 0.41714, 0.64441, 1.2493, 2.8601, 7.1540", \
-                        "0.49494, 0.53092, 0.61767, 0.84466, 1.4487, 3.0590, 7.3539", \
-                        "0.89308, 0.94364, 1.0582, 1.3052, 1.9100, 3.5198, 7.8145");
+                    values ("0.17088, 0.20508, 0.29442, 0.52926, 1.1527, 2.8151, 7.2536", \
+                        "0.17528, 0.20972, 0.29976, 0.53565, 1.1599, 2.8227, 7.2613", \
+                        "0.19023, 0.22442, 0.31448, 0.55125, 1.1767, 2.8404, 7.2793", \
+                        "0.22943, 0.26325, 0.35272, 0.58924, 1.2157, 2.8807, 7.3204", \
+                        "0.31812, 0.35175, 0.44067, 0.67629, 1.3024, 2.9685, 7.4095", \
+                        "0.51573, 0.55167, 0.64062, 0.87577, 1.5009, 3.1669, 7.6092", \
+                        "0.92127, 0.97060, 1.0847, 1.3354, 1.9610, 3.6263, 8.0688");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020133, 0.023917, 0.033571, 0.058259, 0.12281, 0.29416, 0.75118", \
-                        "0.026236, 0.029969, 0.039568, 0.064236, 0.12877, 0.30016, 0.75709", \
-                        "0.040346, 0.044279, 0.053637, 0.078201, 0.14273, 0.31406, 0.77103", \
-                        "0.064920, 0.071055, 0.084405, 0.11077, 0.17512, 0.34640, 0.80333", \
-                        "0.10465, 0.11452, 0.13596, 0.17720, 0.25030, 0.42118, 0.87786", \
-                        "0.16713, 0.18361, 0.21904, 0.28620, 0.40181, 0.59454, 1.0504", \
-                        "0.25910, 0.28781, 0.34864, 0.46152, 0.65023, 0.95235, 1.4497");
+                    values ("0.023651, 0.027854, 0.038571, 0.065983, 0.13770, 0.32791, 0.83431", \
+                        "0.029680, 0.033860, 0.044557, 0.071989, 0.14375, 0.33395, 0.84031", \
+                        "0.044116, 0.048116, 0.058606, 0.085984, 0.15777, 0.34798, 0.85430", \
+                        "0.070784, 0.076911, 0.090518, 0.11853, 0.19018, 0.38036, 0.88671", \
+                        "0.11410, 0.12389, 0.14546, 0.18768, 0.26505, 0.45482, 0.96102", \
+                        "0.18247, 0.19850, 0.23376, 0.30196, 0.42141, 0.62699, 1.1323", \
+                        "0.28364, 0.31138, 0.37119, 0.48483, 0.67872, 0.99328, 1.5289");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12211, 0.16320, 0.27249, 0.56407, 1.3425, 3.4211, 8.9713", \
-                        "0.12227, 0.16311, 0.27247, 0.56405, 1.3425, 3.4211, 8.9713", \
-                        "0.12231, 0.16312, 0.27240, 0.56398, 1.3425, 3.4211, 8.9713", \
-                        "0.12225, 0.16321, 0.27231, 0.56406, 1.3425, 3.4211, 8.9713", \
-                        "0.12228, 0.16314, 0.27242, 0.56408, 1.3425, 3.4210, 8.9713", \
-                        "0.14249, 0.17859, 0.27894, 0.56402, 1.3426, 3.4211, 8.9713", \
-                        "0.20542, 0.24510, 0.34119, 0.59251, 1.3426, 3.4211, 8.9714");
+                    values ("0.14491, 0.18724, 0.30021, 0.60171, 1.4067, 3.5564, 9.2968", \
+                        "0.14482, 0.18721, 0.30014, 0.60166, 1.4067, 3.5564, 9.2967", \
+                        "0.14477, 0.18718, 0.30021, 0.60172, 1.4067, 3.5563, 9.2968", \
+                        "0.14474, 0.18694, 0.30025, 0.60166, 1.4067, 3.5564, 9.2968", \
+                        "0.14492, 0.18715, 0.30020, 0.60166, 1.4067, 3.5564, 9.2967", \
+                        "0.16241, 0.20022, 0.30479, 0.60173, 1.4067, 3.5564, 9.2968", \
+                        "0.22786, 0.26719, 0.36427, 0.62695, 1.4067, 3.5564, 9.2967");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015390, 0.019827, 0.031485, 0.062443, 0.14543, 0.36762, 0.96135", \
-                        "0.015145, 0.019609, 0.031375, 0.062400, 0.14542, 0.36763, 0.96142", \
-                        "0.018121, 0.021625, 0.031888, 0.062329, 0.14542, 0.36761, 0.96147", \
-                        "0.028706, 0.032936, 0.042013, 0.066480, 0.14539, 0.36761, 0.96141", \
-                        "0.047810, 0.054376, 0.068275, 0.095050, 0.15718, 0.36766, 0.96137", \
-                        "0.083981, 0.094144, 0.11574, 0.15636, 0.22720, 0.39293, 0.96139", \
-                        "0.15497, 0.17204, 0.20663, 0.26852, 0.37432, 0.55313, 1.0072");
+                    values ("0.019484, 0.024526, 0.037824, 0.073115, 0.16718, 0.41728, 1.0834", \
+                        "0.019224, 0.024367, 0.037784, 0.073132, 0.16722, 0.41729, 1.0836", \
+                        "0.021474, 0.025726, 0.037974, 0.073167, 0.16733, 0.41730, 1.0837", \
+                        "0.032997, 0.037308, 0.047039, 0.076212, 0.16733, 0.41745, 1.0834", \
+                        "0.054665, 0.061136, 0.075258, 0.10331, 0.17669, 0.41730, 1.0836", \
+                        "0.094902, 0.10509, 0.12644, 0.16795, 0.24289, 0.43712, 1.0837", \
+                        "0.17380, 0.18965, 0.22269, 0.28531, 0.39545, 0.58754, 1.1182");
                 }
             }
         }

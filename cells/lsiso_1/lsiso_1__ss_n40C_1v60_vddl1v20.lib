@@ -54,15 +54,15 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v20") {
         area : 47.546;
         cell_leakage_power : 0.014237;
         leakage_power () {
-            value : 0.013097;
+            value : 0.013096;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.013097;
+            value : 0.013096;
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.015194;
+            value : 0.015195;
             when : "A&!SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v20") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0041949;
-            rise_capacitance : 0.0041921;
-            fall_capacitance : 0.0041977;
+            capacitance : 0.0042340;
+            rise_capacitance : 0.0042338;
+            fall_capacitance : 0.0042342;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v20") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0019954;
-            rise_capacitance : 0.0019876;
-            fall_capacitance : 0.0020031;
+            capacitance : 0.0021067;
+            rise_capacitance : 0.0021019;
+            fall_capacitance : 0.0021115;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.028659;
+            max_capacitance : 0.026687;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19308, 0.22680, 0.31510, 0.54520, 1.1502, 2.7587, 7.0503", \
-                        "0.20057, 0.23428, 0.32260, 0.55272, 1.1578, 2.7663, 7.0578", \
-                        "0.21824, 0.25186, 0.33995, 0.56994, 1.1753, 2.7840, 7.0756", \
-                        "0.25971, 0.29303, 0.38051, 0.61017, 1.2160, 2.8255, 7.1175", \
-                        "0.35913, 0.39213, 0.47919, 0.70842, 1.3146, 2.9252, 7.2182", \
-                        "0.58601, 0.61877, 0.70538, 0.93399, 1.5399, 3.1512, 7.4453", \
-                        "1.0875, 1.1202, 1.2063, 1.4341, 2.0392, 3.6505, 7.9457");
+                    values ("0.21063, 0.24525, 0.33625, 0.57342, 1.1982, 2.8613, 7.2999", \
+                        "0.21833, 0.25290, 0.34396, 0.58132, 1.2062, 2.8692, 7.3078", \
+                        "0.23597, 0.27045, 0.36138, 0.59888, 1.2241, 2.8873, 7.3259", \
+                        "0.27701, 0.31122, 0.40167, 0.63911, 1.2651, 2.9291, 7.3680", \
+                        "0.37590, 0.40985, 0.49990, 0.73704, 1.3636, 3.0287, 7.4685", \
+                        "0.60272, 0.63643, 0.72608, 0.96269, 1.5890, 3.2549, 7.6958", \
+                        "1.0919, 1.1254, 1.2146, 1.4506, 2.0763, 3.7424, 8.1843");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.1984, 1.2089, 1.2310, 1.2734, 1.3554, 1.5352, 1.9928", \
-                        "1.1993, 1.2098, 1.2320, 1.2743, 1.3563, 1.5362, 1.9938", \
-                        "1.2087, 1.2193, 1.2414, 1.2838, 1.3657, 1.5456, 2.0032", \
-                        "1.2460, 1.2567, 1.2788, 1.3211, 1.4031, 1.5829, 2.0406", \
-                        "1.3524, 1.3629, 1.3848, 1.4269, 1.5088, 1.6882, 2.1462", \
-                        "1.6125, 1.6230, 1.6450, 1.6871, 1.7689, 1.9482, 2.4057", \
-                        "2.2234, 2.2340, 2.2559, 2.2981, 2.3799, 2.5596, 3.0166");
+                    values ("1.1183, 1.1285, 1.1504, 1.1939, 1.2809, 1.4771, 1.9813", \
+                        "1.1198, 1.1300, 1.1520, 1.1955, 1.2826, 1.4787, 1.9830", \
+                        "1.1303, 1.1406, 1.1625, 1.2060, 1.2931, 1.4893, 1.9935", \
+                        "1.1685, 1.1787, 1.2006, 1.2441, 1.3313, 1.5275, 2.0317", \
+                        "1.2750, 1.2852, 1.3070, 1.3503, 1.4373, 1.6333, 2.1374", \
+                        "1.5351, 1.5453, 1.5671, 1.6105, 1.6973, 1.8929, 2.3968", \
+                        "2.1456, 2.1558, 2.1776, 2.2209, 2.3079, 2.5038, 3.0074");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12354, 0.16387, 0.27247, 0.56348, 1.3415, 3.4200, 8.9703", \
-                        "0.12375, 0.16397, 0.27233, 0.56350, 1.3415, 3.4200, 8.9703", \
-                        "0.12374, 0.16397, 0.27231, 0.56353, 1.3415, 3.4200, 8.9703", \
-                        "0.12365, 0.16378, 0.27253, 0.56351, 1.3415, 3.4200, 8.9703", \
-                        "0.12361, 0.16391, 0.27255, 0.56345, 1.3415, 3.4200, 8.9702", \
-                        "0.12401, 0.16420, 0.27253, 0.56365, 1.3415, 3.4201, 8.9703", \
-                        "0.12706, 0.16617, 0.27340, 0.56399, 1.3415, 3.4201, 8.9703");
+                    values ("0.14401, 0.18640, 0.29983, 0.60163, 1.4060, 3.5557, 9.2960", \
+                        "0.14414, 0.18666, 0.29999, 0.60169, 1.4060, 3.5556, 9.2960", \
+                        "0.14423, 0.18640, 0.29985, 0.60166, 1.4060, 3.5556, 9.2961", \
+                        "0.14416, 0.18654, 0.29977, 0.60170, 1.4060, 3.5556, 9.2961", \
+                        "0.14420, 0.18664, 0.30000, 0.60173, 1.4060, 3.5557, 9.2961", \
+                        "0.14475, 0.18697, 0.30015, 0.60181, 1.4060, 3.5557, 9.2960", \
+                        "0.14692, 0.18839, 0.30078, 0.60222, 1.4060, 3.5557, 9.2960");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049225, 0.055118, 0.068853, 0.10026, 0.17589, 0.38277, 0.96764", \
-                        "0.049301, 0.055301, 0.068912, 0.10022, 0.17596, 0.38278, 0.96765", \
-                        "0.049347, 0.055143, 0.068886, 0.10029, 0.17599, 0.38277, 0.96769", \
-                        "0.049145, 0.055133, 0.068988, 0.10028, 0.17603, 0.38279, 0.96769", \
-                        "0.049235, 0.055342, 0.068968, 0.10033, 0.17599, 0.38279, 0.96762", \
-                        "0.049418, 0.055355, 0.068956, 0.10038, 0.17603, 0.38279, 0.96765", \
-                        "0.049253, 0.055077, 0.068929, 0.10040, 0.17607, 0.38279, 0.96764");
+                    values ("0.053385, 0.059425, 0.073828, 0.10791, 0.19275, 0.42642, 1.0818", \
+                        "0.053497, 0.059557, 0.073736, 0.10793, 0.19273, 0.42643, 1.0819", \
+                        "0.053588, 0.059481, 0.073854, 0.10797, 0.19278, 0.42645, 1.0818", \
+                        "0.053603, 0.059492, 0.073829, 0.10800, 0.19278, 0.42643, 1.0818", \
+                        "0.053290, 0.059571, 0.073835, 0.10795, 0.19275, 0.42647, 1.0820", \
+                        "0.053600, 0.059518, 0.073890, 0.10796, 0.19279, 0.42643, 1.0818", \
+                        "0.053317, 0.059559, 0.073929, 0.10800, 0.19277, 0.42644, 1.0821");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022368, 0.023503, 0.026477, 0.034291, 0.054715, 0.10515, 0.20402", \
-                        "0.022303, 0.023437, 0.026414, 0.034180, 0.054652, 0.10510, 0.20401", \
-                        "0.022246, 0.023374, 0.026338, 0.034116, 0.054598, 0.10508, 0.20405", \
-                        "0.022345, 0.023459, 0.026419, 0.034162, 0.054663, 0.10523, 0.20443", \
-                        "0.023481, 0.024588, 0.027512, 0.035261, 0.055780, 0.10651, 0.20614", \
-                        "0.027677, 0.028771, 0.031682, 0.039406, 0.059905, 0.11095, 0.21162", \
-                        "0.037990, 0.039086, 0.041973, 0.049660, 0.070132, 0.12181, 0.22505");
+                    values ("0.020082, 0.021203, 0.024156, 0.031884, 0.052261, 0.10136, 0.19287", \
+                        "0.020005, 0.021123, 0.024081, 0.031816, 0.052195, 0.10130, 0.19286", \
+                        "0.019942, 0.021059, 0.024011, 0.031750, 0.052147, 0.10129, 0.19293", \
+                        "0.020068, 0.021167, 0.024106, 0.031844, 0.052270, 0.10151, 0.19336", \
+                        "0.021116, 0.022216, 0.025131, 0.032863, 0.053308, 0.10275, 0.19504", \
+                        "0.024792, 0.025882, 0.028786, 0.036499, 0.056944, 0.10677, 0.20011", \
+                        "0.033168, 0.034251, 0.037137, 0.044821, 0.065267, 0.11594, 0.21211");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038657, 0.037691, 0.035036, 0.027651, 0.0074637, -0.046856, -0.19201", \
-                        "0.038100, 0.037145, 0.034481, 0.027097, 0.0068981, -0.047417, -0.19254", \
-                        "0.037325, 0.036380, 0.033698, 0.026326, 0.0061201, -0.048160, -0.19336", \
-                        "0.036585, 0.035607, 0.032954, 0.025551, 0.0053475, -0.048974, -0.19409", \
-                        "0.036007, 0.035044, 0.032371, 0.024966, 0.0047684, -0.049565, -0.19470", \
-                        "0.035575, 0.034608, 0.031935, 0.024520, 0.0043215, -0.049996, -0.19514", \
-                        "0.035236, 0.034273, 0.031586, 0.024171, 0.0039601, -0.050329, -0.19547");
+                    values ("0.033662, 0.032680, 0.029982, 0.022558, 0.0023341, -0.051980, -0.19715", \
+                        "0.033197, 0.032215, 0.029521, 0.022090, 0.0018758, -0.052441, -0.19761", \
+                        "0.032546, 0.031563, 0.028871, 0.021438, 0.0012157, -0.053096, -0.19826", \
+                        "0.031879, 0.030890, 0.028190, 0.020750, 0.00052705, -0.053784, -0.19894", \
+                        "0.031361, 0.030372, 0.027665, 0.020215, -0.0000042760, -0.054329, -0.19949", \
+                        "0.030975, 0.029986, 0.027276, 0.019823, -0.00041789, -0.054718, -0.19988", \
+                        "0.030665, 0.029682, 0.026964, 0.019527, -0.00071161, -0.055028, -0.20018");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19308, 0.22680, 0.31510, 0.54520, 1.1502, 2.7587, 7.0503", \
-                        "0.20057, 0.23428, 0.32260, 0.55272, 1.1578, 2.7663, 7.0578", \
-                        "0.21824, 0.25186, 0.33995, 0.56994, 1.1753, 2.7840, 7.0756", \
-                        "0.25971, 0.29303, 0.38051, 0.61017, 1.2160, 2.8255, 7.1175", \
-                        "0.35913, 0.39213, 0.47919, 0.70842, 1.3146, 2.9252, 7.2182", \
-                        "0.58601, 0.61877, 0.70538, 0.93399, 1.5399, 3.1512, 7.4453", \
-                        "1.0875, 1.1202, 1.2063, 1.4341, 2.0392, 3.6505, 7.9457");
+                    values ("0.21063, 0.24525, 0.33625, 0.57342, 1.1982, 2.8613, 7.2999", \
+                        "0.21833, 0.25290, 0.34396, 0.58132, 1.2062, 2.8692, 7.3078", \
+                        "0.23597, 0.27045, 0.36138, 0.59888, 1.2241, 2.8873, 7.3259", \
+                        "0.27701, 0.31122, 0.40167, 0.63911, 1.2651, 2.9291, 7.3680", \
+                        "0.37590, 0.40985, 0.49990, 0.73704, 1.3636, 3.0287, 7.4685", \
+                        "0.60272, 0.63643, 0.72608, 0.96269, 1.5890, 3.2549, 7.6958", \
+                        "1.0919, 1.1254, 1.2146, 1.4506, 2.0763, 3.7424, 8.1843");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.1984, 1.2089, 1.2310, 1.2734, 1.3554, 1.5352, 1.9928", \
-                        "1.1993, 1.2098, 1.2320, 1.2743, 1.3563, 1.5362, 1.9938", \
-                        "1.2087, 1.2193, 1.2414, 1.2838, 1.3657, 1.5456, 2.0032", \
-                        "1.2460, 1.2567, 1.2788, 1.3211, 1.4031, 1.5829, 2.0406", \
-                        "1.3524, 1.3629, 1.3848, 1.4269, 1.5088, 1.6882, 2.1462", \
-                        "1.6125, 1.6230, 1.6450, 1.6871, 1.7689, 1.9482, 2.4057", \
-                        "2.2234, 2.2340, 2.2559, 2.2981, 2.3799, 2.5596, 3.0166");
+                    values ("1.1183, 1.1285, 1.1504, 1.1939, 1.2809, 1.4771, 1.9813", \
+                        "1.1198, 1.1300, 1.1520, 1.1955, 1.2826, 1.4787, 1.9830", \
+                        "1.1303, 1.1406, 1.1625, 1.2060, 1.2931, 1.4893, 1.9935", \
+                        "1.1685, 1.1787, 1.2006, 1.2441, 1.3313, 1.5275, 2.0317", \
+                        "1.2750, 1.2852, 1.3070, 1.3503, 1.4373, 1.6333, 2.1374", \
+                        "1.5351, 1.5453, 1.5671, 1.6105, 1.6973, 1.8929, 2.3968", \
+                        "2.1456, 2.1558, 2.1776, 2.2209, 2.3079, 2.5038, 3.0074");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12354, 0.16387, 0.27247, 0.56348, 1.3415, 3.4200, 8.9703", \
-                        "0.12375, 0.16397, 0.27233, 0.56350, 1.3415, 3.4200, 8.9703", \
-                        "0.12374, 0.16397, 0.27231, 0.56353, 1.3415, 3.4200, 8.9703", \
-                        "0.12365, 0.16378, 0.27253, 0.56351, 1.3415, 3.4200, 8.9703", \
-                        "0.12361, 0.16391, 0.27255, 0.56345, 1.3415, 3.4200, 8.9702", \
-                        "0.12401, 0.16420, 0.27253, 0.56365, 1.3415, 3.4201, 8.9703", \
-                        "0.12706, 0.16617, 0.27340, 0.56399, 1.3415, 3.4201, 8.9703");
+                    values ("0.14401, 0.18640, 0.29983, 0.60163, 1.4060, 3.5557, 9.2960", \
+                        "0.14414, 0.18666, 0.29999, 0.60169, 1.4060, 3.5556, 9.2960", \
+                        "0.14423, 0.18640, 0.29985, 0.60166, 1.4060, 3.5556, 9.2961", \
+                        "0.14416, 0.18654, 0.29977, 0.60170, 1.4060, 3.5556, 9.2961", \
+                        "0.14420, 0.18664, 0.30000, 0.60173, 1.4060, 3.5557, 9.2961", \
+                        "0.14475, 0.18697, 0.30015, 0.60181, 1.4060, 3.5557, 9.2960", \
+                        "0.14692, 0.18839, 0.30078, 0.60222, 1.4060, 3.5557, 9.2960");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049225, 0.055118, 0.068853, 0.10026, 0.17589, 0.38277, 0.96764", \
-                        "0.049301, 0.055301, 0.068912, 0.10022, 0.17596, 0.38278, 0.96765", \
-                        "0.049347, 0.055143, 0.068886, 0.10029, 0.17599, 0.38277, 0.96769", \
-                        "0.049145, 0.055133, 0.068988, 0.10028, 0.17603, 0.38279, 0.96769", \
-                        "0.049235, 0.055342, 0.068968, 0.10033, 0.17599, 0.38279, 0.96762", \
-                        "0.049418, 0.055355, 0.068956, 0.10038, 0.17603, 0.38279, 0.96765", \
-                        "0.049253, 0.055077, 0.068929, 0.10040, 0.17607, 0.38279, 0.96764");
+                    values ("0.053385, 0.059425, 0.073828, 0.10791, 0.19275, 0.42642, 1.0818", \
+                        "0.053497, 0.059557, 0.073736, 0.10793, 0.19273, 0.42643, 1.0819", \
+                        "0.053588, 0.059481, 0.073854, 0.10797, 0.19278, 0.42645, 1.0818", \
+                        "0.053603, 0.059492, 0.073829, 0.10800, 0.19278, 0.42643, 1.0818", \
+                        "0.053290, 0.059571, 0.073835, 0.10795, 0.19275, 0.42647, 1.0820", \
+                        "0.053600, 0.059518, 0.073890, 0.10796, 0.19279, 0.42643, 1.0818", \
+                        "0.053317, 0.059559, 0.073929, 0.10800, 0.19277, 0.42644, 1.0821");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14930, 0.18216, 0.26830, 0.49520, 1.0979, 2.7051, 6.9962", \
-                        "0.15387, 0.18682, 0.27353, 0.50148, 1.1050, 2.7128, 7.0041", \
-                        "0.16931, 0.20197, 0.28848, 0.51703, 1.1218, 2.7304, 7.0222", \
-                        "0.20910, 0.24140, 0.32731, 0.55537, 1.1608, 2.7708, 7.0633", \
-                        "0.29848, 0.33064, 0.41606, 0.64328, 1.2482, 2.8589, 7.1528", \
-                        "0.49434, 0.53028, 0.61691, 0.84380, 1.4478, 3.0581, 7.3530", \
-                        "0.89278, 0.94330, 1.0577, 1.3046, 1.9092, 3.5190, 7.8136");
+                    values ("0.16947, 0.20367, 0.29305, 0.52792, 1.1513, 2.8138, 7.2522", \
+                        "0.17387, 0.20832, 0.29839, 0.53431, 1.1585, 2.8214, 7.2600", \
+                        "0.18884, 0.22303, 0.31312, 0.54991, 1.1753, 2.8391, 7.2780", \
+                        "0.22814, 0.26198, 0.35143, 0.58798, 1.2144, 2.8794, 7.3191", \
+                        "0.31714, 0.35075, 0.43969, 0.67529, 1.3014, 2.9676, 7.4085", \
+                        "0.51517, 0.55111, 0.63997, 0.87509, 1.5002, 3.1662, 7.6084", \
+                        "0.92100, 0.97030, 1.0843, 1.3349, 1.9604, 3.6257, 8.0681");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020163, 0.023944, 0.033585, 0.058257, 0.12281, 0.29418, 0.75117", \
-                        "0.026267, 0.029993, 0.039583, 0.064234, 0.12878, 0.30017, 0.75711", \
-                        "0.040385, 0.044299, 0.053655, 0.078202, 0.14273, 0.31405, 0.77108", \
-                        "0.064943, 0.071071, 0.084412, 0.11077, 0.17512, 0.34640, 0.80322", \
-                        "0.10466, 0.11452, 0.13598, 0.17719, 0.25030, 0.42120, 0.87786", \
-                        "0.16711, 0.18360, 0.21904, 0.28620, 0.40179, 0.59456, 1.0504", \
-                        "0.25905, 0.28776, 0.34866, 0.46147, 0.65021, 0.95234, 1.4497");
+                    values ("0.023678, 0.027877, 0.038574, 0.065959, 0.13767, 0.32791, 0.83430", \
+                        "0.029704, 0.033877, 0.044557, 0.071966, 0.14372, 0.33394, 0.84029", \
+                        "0.044126, 0.048121, 0.058602, 0.085958, 0.15774, 0.34800, 0.85430", \
+                        "0.070753, 0.076886, 0.090496, 0.11851, 0.19016, 0.38036, 0.88670", \
+                        "0.11402, 0.12384, 0.14540, 0.18766, 0.26502, 0.45486, 0.96102", \
+                        "0.18236, 0.19842, 0.23372, 0.30194, 0.42144, 0.62697, 1.1323", \
+                        "0.28356, 0.31128, 0.37114, 0.48480, 0.67872, 0.99328, 1.5288");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12102, 0.16217, 0.27147, 0.56310, 1.3415, 3.4200, 8.9703", \
-                        "0.12131, 0.16195, 0.27139, 0.56307, 1.3415, 3.4200, 8.9703", \
-                        "0.12134, 0.16219, 0.27150, 0.56302, 1.3415, 3.4200, 8.9702", \
-                        "0.12095, 0.16226, 0.27139, 0.56310, 1.3415, 3.4200, 8.9702", \
-                        "0.12144, 0.16235, 0.27153, 0.56306, 1.3416, 3.4200, 8.9703", \
-                        "0.14197, 0.17787, 0.27798, 0.56313, 1.3416, 3.4201, 8.9703", \
-                        "0.20509, 0.24467, 0.34054, 0.59153, 1.3416, 3.4201, 8.9703");
+                    values ("0.14420, 0.18660, 0.29957, 0.60106, 1.4060, 3.5556, 9.2961", \
+                        "0.14399, 0.18659, 0.29944, 0.60106, 1.4060, 3.5556, 9.2961", \
+                        "0.14400, 0.18635, 0.29962, 0.60108, 1.4060, 3.5557, 9.2960", \
+                        "0.14384, 0.18643, 0.29944, 0.60101, 1.4060, 3.5556, 9.2960", \
+                        "0.14421, 0.18630, 0.29943, 0.60109, 1.4060, 3.5557, 9.2961", \
+                        "0.16170, 0.19966, 0.30446, 0.60097, 1.4060, 3.5557, 9.2961", \
+                        "0.22757, 0.26686, 0.36375, 0.62630, 1.4060, 3.5557, 9.2961");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015425, 0.019834, 0.031464, 0.062384, 0.14538, 0.36758, 0.96137", \
-                        "0.015162, 0.019590, 0.031329, 0.062365, 0.14538, 0.36758, 0.96143", \
-                        "0.018089, 0.021563, 0.031829, 0.062272, 0.14538, 0.36758, 0.96130", \
-                        "0.028554, 0.032793, 0.041915, 0.066402, 0.14535, 0.36758, 0.96140", \
-                        "0.047557, 0.054170, 0.068116, 0.094952, 0.15712, 0.36761, 0.96136", \
-                        "0.083592, 0.093887, 0.11553, 0.15625, 0.22716, 0.39286, 0.96137", \
-                        "0.15469, 0.17175, 0.20640, 0.26841, 0.37425, 0.55310, 1.0072");
+                    values ("0.019495, 0.024475, 0.037760, 0.073027, 0.16711, 0.41732, 1.0836", \
+                        "0.019178, 0.024323, 0.037704, 0.073058, 0.16718, 0.41727, 1.0836", \
+                        "0.021433, 0.025667, 0.037883, 0.073100, 0.16726, 0.41736, 1.0837", \
+                        "0.032870, 0.037180, 0.046932, 0.076103, 0.16731, 0.41743, 1.0835", \
+                        "0.054438, 0.060949, 0.075117, 0.10322, 0.17664, 0.41737, 1.0834", \
+                        "0.094668, 0.10486, 0.12627, 0.16786, 0.24285, 0.43712, 1.0837", \
+                        "0.17354, 0.18941, 0.22253, 0.28523, 0.39542, 0.58751, 1.1182");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0076203, 0.0087313, 0.011647, 0.019323, 0.039689, 0.090274, 0.18979", \
-                        "0.0075038, 0.0086175, 0.011553, 0.019265, 0.039678, 0.090279, 0.18984", \
-                        "0.0073988, 0.0085108, 0.011432, 0.019173, 0.039603, 0.090299, 0.18998", \
-                        "0.0073300, 0.0084189, 0.011317, 0.019042, 0.039507, 0.090282, 0.19018", \
-                        "0.0072761, 0.0083594, 0.011250, 0.018941, 0.039385, 0.090355, 0.19082", \
-                        "0.0072401, 0.0083215, 0.011201, 0.018869, 0.039286, 0.090584, 0.19239", \
-                        "0.0072079, 0.0082920, 0.011167, 0.018822, 0.039224, 0.091159, 0.19591");
+                    values ("0.0086230, 0.0097292, 0.012633, 0.020298, 0.040634, 0.089925, 0.18204", \
+                        "0.0085038, 0.0096179, 0.012546, 0.020247, 0.040611, 0.089930, 0.18209", \
+                        "0.0083902, 0.0094960, 0.012425, 0.020155, 0.040562, 0.089943, 0.18220", \
+                        "0.0083078, 0.0094008, 0.012311, 0.020032, 0.040475, 0.089978, 0.18247", \
+                        "0.0082509, 0.0093359, 0.012229, 0.019919, 0.040355, 0.090093, 0.18318", \
+                        "0.0082122, 0.0092928, 0.012174, 0.019844, 0.040251, 0.090420, 0.18491", \
+                        "0.0081820, 0.0092599, 0.012136, 0.019794, 0.040189, 0.091184, 0.18880");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00039004, -0.00067307, -0.0035255, -0.011147, -0.031491, -0.085829, -0.23095", \
-                        "0.00034806, -0.00071192, -0.0035666, -0.011183, -0.031529, -0.085877, -0.23092", \
-                        "0.00029186, -0.00076971, -0.0036177, -0.011228, -0.031564, -0.085900, -0.23102", \
-                        "0.00021330, -0.00084146, -0.0036692, -0.011262, -0.031592, -0.085928, -0.23104", \
-                        "0.00010231, -0.00094252, -0.0037532, -0.011319, -0.031624, -0.085942, -0.23105", \
-                        "-0.0000069344, -0.0010518, -0.0038574, -0.011402, -0.031674, -0.085965, -0.23107", \
-                        "-0.000081839, -0.0011344, -0.0039522, -0.011503, -0.031753, -0.086010, -0.23108");
+                    values ("0.00036791, -0.00069995, -0.0035518, -0.011170, -0.031515, -0.085853, -0.23097", \
+                        "0.00032827, -0.00073777, -0.0035877, -0.011204, -0.031549, -0.085886, -0.23100", \
+                        "0.00027257, -0.00078883, -0.0036322, -0.011242, -0.031583, -0.085918, -0.23104", \
+                        "0.00019358, -0.00085966, -0.0036891, -0.011283, -0.031613, -0.085943, -0.23106", \
+                        "0.000084023, -0.00095990, -0.0037720, -0.011340, -0.031646, -0.085962, -0.23107", \
+                        "-0.000023866, -0.0010700, -0.0038764, -0.011423, -0.031696, -0.085987, -0.23109", \
+                        "-0.00010283, -0.0011572, -0.0039723, -0.011523, -0.031775, -0.086032, -0.23111");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14930, 0.18216, 0.26830, 0.49520, 1.0979, 2.7051, 6.9962", \
-                        "0.15387, 0.18682, 0.27353, 0.50148, 1.1050, 2.7128, 7.0041", \
-                        "0.16931, 0.20197, 0.28848, 0.51703, 1.1218, 2.7304, 7.0222", \
-                        "0.20910, 0.24140, 0.32731, 0.55537, 1.1608, 2.7708, 7.0633", \
-                        "0.29848, 0.33064, 0.41606, 0.64328, 1.2482, 2.8589, 7.1528", \
-                        "0.49434, 0.53028, 0.61691, 0.84380, 1.4478, 3.0581, 7.3530", \
-                        "0.89278, 0.94330, 1.0577, 1.3046, 1.9092, 3.5190, 7.8136");
+                    values ("0.16947, 0.20367, 0.29305, 0.52792, 1.1513, 2.8138, 7.2522", \
+                        "0.17387, 0.20832, 0.29839, 0.53431, 1.1585, 2.8214, 7.2600", \
+                        "0.18884, 0.22303, 0.31312, 0.54991, 1.1753, 2.8391, 7.2780", \
+                        "0.22814, 0.26198, 0.35143, 0.58798, 1.2144, 2.8794, 7.3191", \
+                        "0.31714, 0.35075, 0.43969, 0.67529, 1.3014, 2.9676, 7.4085", \
+                        "0.51517, 0.55111, 0.63997, 0.87509, 1.5002, 3.1662, 7.6084", \
+                        "0.92100, 0.97030, 1.0843, 1.3349, 1.9604, 3.6257, 8.0681");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020163, 0.023944, 0.033585, 0.058257, 0.12281, 0.29418, 0.75117", \
-                        "0.026267, 0.029993, 0.039583, 0.064234, 0.12878, 0.30017, 0.75711", \
-                        "0.040385, 0.044299, 0.053655, 0.078202, 0.14273, 0.31405, 0.77108", \
-                        "0.064943, 0.071071, 0.084412, 0.11077, 0.17512, 0.34640, 0.80322", \
-                        "0.10466, 0.11452, 0.13598, 0.17719, 0.25030, 0.42120, 0.87786", \
-                        "0.16711, 0.18360, 0.21904, 0.28620, 0.40179, 0.59456, 1.0504", \
-                        "0.25905, 0.28776, 0.34866, 0.46147, 0.65021, 0.95234, 1.4497");
+                    values ("0.023678, 0.027877, 0.038574, 0.065959, 0.13767, 0.32791, 0.83430", \
+                        "0.029704, 0.033877, 0.044557, 0.071966, 0.14372, 0.33394, 0.84029", \
+                        "0.044126, 0.048121, 0.058602, 0.085958, 0.15774, 0.34800, 0.85430", \
+                        "0.070753, 0.076886, 0.090496, 0.11851, 0.19016, 0.38036, 0.88670", \
+                        "0.11402, 0.12384, 0.14540, 0.18766, 0.26502, 0.45486, 0.96102", \
+                        "0.18236, 0.19842, 0.23372, 0.30194, 0.42144, 0.62697, 1.1323", \
+                        "0.28356, 0.31128, 0.37114, 0.48480, 0.67872, 0.99328, 1.5288");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12102, 0.16217, 0.27147, 0.56310, 1.3415, 3.4200, 8.9703", \
-                        "0.12131, 0.16195, 0.27139, 0.56307, 1.3415, 3.4200, 8.9703", \
-                        "0.12134, 0.16219, 0.27150, 0.56302, 1.3415, 3.4200, 8.9702", \
-                        "0.12095, 0.16226, 0.27139, 0.56310, 1.3415, 3.4200, 8.9702", \
-                        "0.12144, 0.16235, 0.27153, 0.56306, 1.3416, 3.4200, 8.9703", \
-                        "0.14197, 0.17787, 0.27798, 0.56313, 1.3416, 3.4201, 8.9703", \
-                        "0.20509, 0.24467, 0.34054, 0.59153, 1.3416, 3.4201, 8.9703");
+                    values ("0.14420, 0.18660, 0.29957, 0.60106, 1.4060, 3.5556, 9.2961", \
+                        "0.14399, 0.18659, 0.29944, 0.60106, 1.4060, 3.5556, 9.2961", \
+                        "0.14400, 0.18635, 0.29962, 0.60108, 1.4060, 3.5557, 9.2960", \
+                        "0.14384, 0.18643, 0.29944, 0.60101, 1.4060, 3.5556, 9.2960", \
+                        "0.14421, 0.18630, 0.29943, 0.60109, 1.4060, 3.5557, 9.2961", \
+                        "0.16170, 0.19966, 0.30446, 0.60097, 1.4060, 3.5557, 9.2961", \
+                        "0.22757, 0.26686, 0.36375, 0.62630, 1.4060, 3.5557, 9.2961");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015425, 0.019834, 0.031464, 0.062384, 0.14538, 0.36758, 0.96137", \
-                        "0.015162, 0.019590, 0.031329, 0.062365, 0.14538, 0.36758, 0.96143", \
-                        "0.018089, 0.021563, 0.031829, 0.062272, 0.14538, 0.36758, 0.96130", \
-                        "0.028554, 0.032793, 0.041915, 0.066402, 0.14535, 0.36758, 0.96140", \
-                        "0.047557, 0.054170, 0.068116, 0.094952, 0.15712, 0.36761, 0.96136", \
-                        "0.083592, 0.093887, 0.11553, 0.15625, 0.22716, 0.39286, 0.96137", \
-                        "0.15469, 0.17175, 0.20640, 0.26841, 0.37425, 0.55310, 1.0072");
+                    values ("0.019495, 0.024475, 0.037760, 0.073027, 0.16711, 0.41732, 1.0836", \
+                        "0.019178, 0.024323, 0.037704, 0.073058, 0.16718, 0.41727, 1.0836", \
+                        "0.021433, 0.025667, 0.037883, 0.073100, 0.16726, 0.41736, 1.0837", \
+                        "0.032870, 0.037180, 0.046932, 0.076103, 0.16731, 0.41743, 1.0835", \
+                        "0.054438, 0.060949, 0.075117, 0.10322, 0.17664, 0.41737, 1.0834", \
+                        "0.094668, 0.10486, 0.12627, 0.16786, 0.24285, 0.43712, 1.0837", \
+                        "0.17354, 0.18941, 0.22253, 0.28523, 0.39542, 0.58751, 1.1182");
                 }
             }
         }

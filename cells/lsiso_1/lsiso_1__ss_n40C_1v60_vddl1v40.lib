@@ -54,11 +54,11 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
         area : 47.546;
         cell_leakage_power : 0.014783;
         leakage_power () {
-            value : 0.013617;
+            value : 0.013616;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.013617;
+            value : 0.013616;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -66,7 +66,7 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.016133;
+            value : 0.016132;
             when : "A&SLEEP";
         }
         is_level_shifter : true;
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0043227;
-            rise_capacitance : 0.0043198;
-            fall_capacitance : 0.0043256;
+            capacitance : 0.0043678;
+            rise_capacitance : 0.0043669;
+            fall_capacitance : 0.0043686;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0019955;
-            rise_capacitance : 0.0019880;
-            fall_capacitance : 0.0020030;
+            capacitance : 0.0021067;
+            rise_capacitance : 0.0021019;
+            fall_capacitance : 0.0021116;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.028661;
+            max_capacitance : 0.026685;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16521, 0.19905, 0.28711, 0.51602, 1.1198, 2.7275, 7.0188", \
-                        "0.17175, 0.20554, 0.29352, 0.52260, 1.1265, 2.7343, 7.0256", \
-                        "0.18652, 0.22001, 0.30775, 0.53714, 1.1418, 2.7501, 7.0415", \
-                        "0.22151, 0.25474, 0.34217, 0.57174, 1.1774, 2.7867, 7.0785", \
-                        "0.29635, 0.32931, 0.41632, 0.64554, 1.2517, 2.8621, 7.1549", \
-                        "0.44944, 0.48230, 0.56900, 0.79756, 1.4035, 3.0147, 7.3086", \
-                        "0.77896, 0.81166, 0.89790, 1.1260, 1.7314, 3.3426, 7.6376");
+                    values ("0.18147, 0.21607, 0.30662, 0.54269, 1.1665, 2.8291, 7.2675", \
+                        "0.18811, 0.22271, 0.31336, 0.54966, 1.1735, 2.8361, 7.2745", \
+                        "0.20278, 0.23717, 0.32782, 0.56474, 1.1893, 2.8521, 7.2906", \
+                        "0.23757, 0.27180, 0.36228, 0.59967, 1.2255, 2.8892, 7.3280", \
+                        "0.31338, 0.34733, 0.43738, 0.67461, 1.3011, 2.9661, 7.4056", \
+                        "0.46766, 0.50148, 0.59130, 0.82791, 1.4543, 3.1202, 7.5608", \
+                        "0.79091, 0.82442, 0.91385, 1.1502, 1.7761, 3.4421, 7.8838");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.56142, 0.57199, 0.59404, 0.63631, 0.71808, 0.89793, 1.3556", \
-                        "0.56261, 0.57326, 0.59528, 0.63755, 0.71936, 0.89922, 1.3569", \
-                        "0.57465, 0.58516, 0.60718, 0.64939, 0.73124, 0.91114, 1.3688", \
-                        "0.61447, 0.62501, 0.64697, 0.68918, 0.77100, 0.95085, 1.4085", \
-                        "0.71666, 0.72715, 0.74908, 0.79122, 0.87299, 1.0528, 1.5105", \
-                        "0.95979, 0.97022, 0.99216, 1.0342, 1.1160, 1.2958, 1.7533", \
-                        "1.5181, 1.5285, 1.5504, 1.5925, 1.6743, 1.8541, 2.3115");
+                    values ("0.55311, 0.56328, 0.58516, 0.62856, 0.71546, 0.91156, 1.4158", \
+                        "0.55437, 0.56461, 0.58654, 0.62991, 0.71689, 0.91299, 1.4173", \
+                        "0.56609, 0.57629, 0.59812, 0.64151, 0.72849, 0.92466, 1.4289", \
+                        "0.60515, 0.61532, 0.63716, 0.68056, 0.76743, 0.96357, 1.4679", \
+                        "0.70654, 0.71669, 0.73843, 0.78172, 0.86857, 1.0647, 1.5691", \
+                        "0.94859, 0.95878, 0.98051, 1.0238, 1.1106, 1.3066, 1.8108", \
+                        "1.5013, 1.5114, 1.5332, 1.5764, 1.6634, 1.8594, 2.3634");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12226, 0.16287, 0.27171, 0.56308, 1.3412, 3.4198, 8.9700", \
-                        "0.12226, 0.16263, 0.27176, 0.56309, 1.3413, 3.4197, 8.9699", \
-                        "0.12237, 0.16287, 0.27176, 0.56307, 1.3412, 3.4198, 8.9700", \
-                        "0.12209, 0.16296, 0.27184, 0.56304, 1.3412, 3.4198, 8.9700", \
-                        "0.12250, 0.16297, 0.27182, 0.56315, 1.3412, 3.4198, 8.9700", \
-                        "0.12373, 0.16403, 0.27236, 0.56326, 1.3413, 3.4198, 8.9700", \
-                        "0.12644, 0.16561, 0.27320, 0.56396, 1.3415, 3.4198, 8.9700");
+                    values ("0.14330, 0.18584, 0.29957, 0.60143, 1.4058, 3.5555, 9.2959", \
+                        "0.14317, 0.18594, 0.29955, 0.60140, 1.4059, 3.5555, 9.2959", \
+                        "0.14319, 0.18561, 0.29955, 0.60142, 1.4059, 3.5555, 9.2958", \
+                        "0.14295, 0.18575, 0.29947, 0.60132, 1.4058, 3.5555, 9.2959", \
+                        "0.14318, 0.18586, 0.29960, 0.60134, 1.4059, 3.5555, 9.2959", \
+                        "0.14442, 0.18704, 0.30013, 0.60156, 1.4059, 3.5555, 9.2959", \
+                        "0.14651, 0.18811, 0.30083, 0.60246, 1.4061, 3.5555, 9.2959");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049262, 0.055009, 0.068795, 0.10024, 0.17602, 0.38279, 0.96761", \
-                        "0.049071, 0.055025, 0.068800, 0.10027, 0.17604, 0.38279, 0.96761", \
-                        "0.049257, 0.055186, 0.068875, 0.10030, 0.17596, 0.38280, 0.96757", \
-                        "0.049066, 0.055068, 0.068870, 0.10034, 0.17602, 0.38279, 0.96767", \
-                        "0.049116, 0.055097, 0.068848, 0.10035, 0.17599, 0.38279, 0.96765", \
-                        "0.049297, 0.055114, 0.068931, 0.10036, 0.17608, 0.38278, 0.96770", \
-                        "0.049345, 0.055182, 0.068888, 0.10036, 0.17597, 0.38278, 0.96768");
+                    values ("0.053532, 0.059451, 0.073786, 0.10793, 0.19276, 0.42641, 1.0820", \
+                        "0.053436, 0.059451, 0.073815, 0.10796, 0.19277, 0.42638, 1.0818", \
+                        "0.053556, 0.059422, 0.073778, 0.10797, 0.19281, 0.42654, 1.0818", \
+                        "0.053426, 0.059320, 0.073815, 0.10800, 0.19285, 0.42640, 1.0818", \
+                        "0.053264, 0.059443, 0.073819, 0.10794, 0.19285, 0.42641, 1.0820", \
+                        "0.053431, 0.059418, 0.073809, 0.10796, 0.19284, 0.42642, 1.0821", \
+                        "0.053557, 0.059541, 0.073860, 0.10802, 0.19283, 0.42653, 1.0818");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020975, 0.022126, 0.025096, 0.032831, 0.053254, 0.10378, 0.20303", \
-                        "0.020927, 0.022070, 0.025040, 0.032782, 0.053217, 0.10376, 0.20306", \
-                        "0.020890, 0.022021, 0.024987, 0.032736, 0.053200, 0.10380, 0.20318", \
-                        "0.021042, 0.022162, 0.025114, 0.032876, 0.053365, 0.10407, 0.20375", \
-                        "0.022290, 0.023404, 0.026331, 0.034089, 0.054584, 0.10553, 0.20594", \
-                        "0.025701, 0.026802, 0.029717, 0.037450, 0.057951, 0.10942, 0.21175", \
-                        "0.034330, 0.035415, 0.038306, 0.045997, 0.066477, 0.11890, 0.22575");
+                    values ("0.018837, 0.019958, 0.022903, 0.030593, 0.050940, 0.10017, 0.19210", \
+                        "0.018776, 0.019892, 0.022838, 0.030537, 0.050888, 0.10013, 0.19211", \
+                        "0.018739, 0.019856, 0.022792, 0.030515, 0.050892, 0.10019, 0.19228", \
+                        "0.018946, 0.020059, 0.022992, 0.030728, 0.051152, 0.10057, 0.19293", \
+                        "0.020131, 0.021235, 0.024155, 0.031892, 0.052343, 0.10205, 0.19514", \
+                        "0.023213, 0.024300, 0.027206, 0.034918, 0.055389, 0.10575, 0.20079", \
+                        "0.030424, 0.031503, 0.034397, 0.042083, 0.062537, 0.11411, 0.21402");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032561, 0.031601, 0.028951, 0.021561, 0.0013258, -0.053004, -0.19815", \
-                        "0.031856, 0.030894, 0.028248, 0.020856, 0.00058237, -0.053712, -0.19887", \
-                        "0.031119, 0.030157, 0.027495, 0.020082, -0.00013974, -0.054472, -0.19960", \
-                        "0.030550, 0.029586, 0.026916, 0.019519, -0.00071818, -0.055060, -0.20021", \
-                        "0.030161, 0.029192, 0.026512, 0.019106, -0.0011329, -0.055472, -0.20062", \
-                        "0.029856, 0.028886, 0.026220, 0.018795, -0.0014542, -0.055778, -0.20095", \
-                        "0.030438, 0.029467, 0.026788, 0.019364, -0.00088190, -0.055204, -0.20036");
+                    values ("0.029551, 0.028571, 0.025878, 0.018441, -0.0018087, -0.056158, -0.20131", \
+                        "0.028942, 0.027963, 0.025269, 0.017827, -0.0024185, -0.056764, -0.20192", \
+                        "0.028267, 0.027285, 0.024591, 0.017141, -0.0031067, -0.057445, -0.20259", \
+                        "0.027721, 0.026731, 0.024028, 0.016575, -0.0036789, -0.058015, -0.20316", \
+                        "0.027330, 0.026347, 0.023628, 0.016171, -0.0040835, -0.058421, -0.20356", \
+                        "0.027055, 0.026063, 0.023362, 0.015892, -0.0043715, -0.058705, -0.20386", \
+                        "0.027630, 0.026640, 0.023924, 0.016458, -0.0038020, -0.058130, -0.20328");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16521, 0.19905, 0.28711, 0.51602, 1.1198, 2.7275, 7.0188", \
-                        "0.17175, 0.20554, 0.29352, 0.52260, 1.1265, 2.7343, 7.0256", \
-                        "0.18652, 0.22001, 0.30775, 0.53714, 1.1418, 2.7501, 7.0415", \
-                        "0.22151, 0.25474, 0.34217, 0.57174, 1.1774, 2.7867, 7.0785", \
-                        "0.29635, 0.32931, 0.41632, 0.64554, 1.2517, 2.8621, 7.1549", \
-                        "0.44944, 0.48230, 0.56900, 0.79756, 1.4035, 3.0147, 7.3086", \
-                        "0.77896, 0.81166, 0.89790, 1.1260, 1.7314, 3.3426, 7.6376");
+                    values ("0.18147, 0.21607, 0.30662, 0.54269, 1.1665, 2.8291, 7.2675", \
+                        "0.18811, 0.22271, 0.31336, 0.54966, 1.1735, 2.8361, 7.2745", \
+                        "0.20278, 0.23717, 0.32782, 0.56474, 1.1893, 2.8521, 7.2906", \
+                        "0.23757, 0.27180, 0.36228, 0.59967, 1.2255, 2.8892, 7.3280", \
+                        "0.31338, 0.34733, 0.43738, 0.67461, 1.3011, 2.9661, 7.4056", \
+                        "0.46766, 0.50148, 0.59130, 0.82791, 1.4543, 3.1202, 7.5608", \
+                        "0.79091, 0.82442, 0.91385, 1.1502, 1.7761, 3.4421, 7.8838");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.56142, 0.57199, 0.59404, 0.63631, 0.71808, 0.89793, 1.3556", \
-                        "0.56261, 0.57326, 0.59528, 0.63755, 0.71936, 0.89922, 1.3569", \
-                        "0.57465, 0.58516, 0.60718, 0.64939, 0.73124, 0.91114, 1.3688", \
-                        "0.61447, 0.62501, 0.64697, 0.68918, 0.77100, 0.95085, 1.4085", \
-                        "0.71666, 0.72715, 0.74908, 0.79122, 0.87299, 1.0528, 1.5105", \
-                        "0.95979, 0.97022, 0.99216, 1.0342, 1.1160, 1.2958, 1.7533", \
-                        "1.5181, 1.5285, 1.5504, 1.5925, 1.6743, 1.8541, 2.3115");
+                    values ("0.55311, 0.56328, 0.58516, 0.62856, 0.71546, 0.91156, 1.4158", \
+                        "0.55437, 0.56461, 0.58654, 0.62991, 0.71689, 0.91299, 1.4173", \
+                        "0.56609, 0.57629, 0.59812, 0.64151, 0.72849, 0.92466, 1.4289", \
+                        "0.60515, 0.61532, 0.63716, 0.68056, 0.76743, 0.96357, 1.4679", \
+                        "0.70654, 0.71669, 0.73843, 0.78172, 0.86857, 1.0647, 1.5691", \
+                        "0.94859, 0.95878, 0.98051, 1.0238, 1.1106, 1.3066, 1.8108", \
+                        "1.5013, 1.5114, 1.5332, 1.5764, 1.6634, 1.8594, 2.3634");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12226, 0.16287, 0.27171, 0.56308, 1.3412, 3.4198, 8.9700", \
-                        "0.12226, 0.16263, 0.27176, 0.56309, 1.3413, 3.4197, 8.9699", \
-                        "0.12237, 0.16287, 0.27176, 0.56307, 1.3412, 3.4198, 8.9700", \
-                        "0.12209, 0.16296, 0.27184, 0.56304, 1.3412, 3.4198, 8.9700", \
-                        "0.12250, 0.16297, 0.27182, 0.56315, 1.3412, 3.4198, 8.9700", \
-                        "0.12373, 0.16403, 0.27236, 0.56326, 1.3413, 3.4198, 8.9700", \
-                        "0.12644, 0.16561, 0.27320, 0.56396, 1.3415, 3.4198, 8.9700");
+                    values ("0.14330, 0.18584, 0.29957, 0.60143, 1.4058, 3.5555, 9.2959", \
+                        "0.14317, 0.18594, 0.29955, 0.60140, 1.4059, 3.5555, 9.2959", \
+                        "0.14319, 0.18561, 0.29955, 0.60142, 1.4059, 3.5555, 9.2958", \
+                        "0.14295, 0.18575, 0.29947, 0.60132, 1.4058, 3.5555, 9.2959", \
+                        "0.14318, 0.18586, 0.29960, 0.60134, 1.4059, 3.5555, 9.2959", \
+                        "0.14442, 0.18704, 0.30013, 0.60156, 1.4059, 3.5555, 9.2959", \
+                        "0.14651, 0.18811, 0.30083, 0.60246, 1.4061, 3.5555, 9.2959");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049262, 0.055009, 0.068795, 0.10024, 0.17602, 0.38279, 0.96761", \
-                        "0.049071, 0.055025, 0.068800, 0.10027, 0.17604, 0.38279, 0.96761", \
-                        "0.049257, 0.055186, 0.068875, 0.10030, 0.17596, 0.38280, 0.96757", \
-                        "0.049066, 0.055068, 0.068870, 0.10034, 0.17602, 0.38279, 0.96767", \
-                        "0.049116, 0.055097, 0.068848, 0.10035, 0.17599, 0.38279, 0.96765", \
-                        "0.049297, 0.055114, 0.068931, 0.10036, 0.17608, 0.38278, 0.96770", \
-                        "0.049345, 0.055182, 0.068888, 0.10036, 0.17597, 0.38278, 0.96768");
+                    values ("0.053532, 0.059451, 0.073786, 0.10793, 0.19276, 0.42641, 1.0820", \
+                        "0.053436, 0.059451, 0.073815, 0.10796, 0.19277, 0.42638, 1.0818", \
+                        "0.053556, 0.059422, 0.073778, 0.10797, 0.19281, 0.42654, 1.0818", \
+                        "0.053426, 0.059320, 0.073815, 0.10800, 0.19285, 0.42640, 1.0818", \
+                        "0.053264, 0.059443, 0.073819, 0.10794, 0.19285, 0.42641, 1.0820", \
+                        "0.053431, 0.059418, 0.073809, 0.10796, 0.19284, 0.42642, 1.0821", \
+                        "0.053557, 0.059541, 0.073860, 0.10802, 0.19283, 0.42653, 1.0818");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14892, 0.18177, 0.26791, 0.49480, 1.0975, 2.7048, 6.9958", \
-                        "0.15349, 0.18644, 0.27314, 0.50107, 1.1046, 2.7124, 7.0037", \
-                        "0.16893, 0.20159, 0.28809, 0.51664, 1.1214, 2.7301, 7.0218", \
-                        "0.20877, 0.24105, 0.32695, 0.55500, 1.1605, 2.7704, 7.0630", \
-                        "0.29822, 0.33036, 0.41578, 0.64299, 1.2478, 2.8586, 7.1525", \
-                        "0.49420, 0.53011, 0.61670, 0.84356, 1.4475, 3.0578, 7.3527", \
-                        "0.89269, 0.94321, 1.0576, 1.3044, 1.9090, 3.5187, 7.8134");
+                    values ("0.16908, 0.20330, 0.29268, 0.52756, 1.1510, 2.8135, 7.2519", \
+                        "0.17348, 0.20794, 0.29802, 0.53395, 1.1582, 2.8211, 7.2597", \
+                        "0.18848, 0.22266, 0.31276, 0.54957, 1.1750, 2.8387, 7.2777", \
+                        "0.22778, 0.26164, 0.35111, 0.58766, 1.2141, 2.8791, 7.3188", \
+                        "0.31690, 0.35050, 0.43943, 0.67505, 1.3012, 2.9673, 7.4083", \
+                        "0.51502, 0.55095, 0.63980, 0.87491, 1.5000, 3.1660, 7.6082", \
+                        "0.92092, 0.97022, 1.0842, 1.3348, 1.9603, 3.6255, 8.0679");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020179, 0.023956, 0.033590, 0.058252, 0.12281, 0.29417, 0.75118", \
-                        "0.026281, 0.030004, 0.039587, 0.064234, 0.12878, 0.30019, 0.75710", \
-                        "0.040391, 0.044307, 0.053660, 0.078201, 0.14273, 0.31408, 0.77108", \
-                        "0.064968, 0.071075, 0.084413, 0.11077, 0.17511, 0.34638, 0.80329", \
-                        "0.10466, 0.11452, 0.13598, 0.17719, 0.25030, 0.42119, 0.87790", \
-                        "0.16710, 0.18359, 0.21904, 0.28620, 0.40178, 0.59458, 1.0504", \
-                        "0.25903, 0.28775, 0.34864, 0.46146, 0.65021, 0.95233, 1.4497");
+                    values ("0.023689, 0.027883, 0.038572, 0.065949, 0.13768, 0.32790, 0.83430", \
+                        "0.029713, 0.033882, 0.044553, 0.071958, 0.14372, 0.33395, 0.84029", \
+                        "0.044128, 0.048121, 0.058598, 0.085949, 0.15774, 0.34798, 0.85430", \
+                        "0.070741, 0.076876, 0.090490, 0.11850, 0.19015, 0.38035, 0.88669", \
+                        "0.11399, 0.12384, 0.14539, 0.18765, 0.26501, 0.45485, 0.96102", \
+                        "0.18233, 0.19840, 0.23371, 0.30193, 0.42142, 0.62697, 1.1323", \
+                        "0.28353, 0.31125, 0.37112, 0.48478, 0.67873, 0.99327, 1.5289");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12100, 0.16177, 0.27118, 0.56281, 1.3412, 3.4197, 8.9700", \
-                        "0.12105, 0.16173, 0.27109, 0.56277, 1.3413, 3.4198, 8.9700", \
-                        "0.12109, 0.16194, 0.27125, 0.56276, 1.3412, 3.4197, 8.9700", \
-                        "0.12110, 0.16200, 0.27116, 0.56283, 1.3412, 3.4197, 8.9700", \
-                        "0.12128, 0.16210, 0.27128, 0.56280, 1.3413, 3.4197, 8.9700", \
-                        "0.14203, 0.17765, 0.27775, 0.56287, 1.3413, 3.4198, 8.9700", \
-                        "0.20500, 0.24455, 0.34036, 0.59130, 1.3413, 3.4198, 8.9701");
+                    values ("0.14399, 0.18643, 0.29938, 0.60088, 1.4058, 3.5554, 9.2959", \
+                        "0.14373, 0.18641, 0.29929, 0.60089, 1.4058, 3.5555, 9.2959", \
+                        "0.14396, 0.18620, 0.29945, 0.60090, 1.4058, 3.5555, 9.2958", \
+                        "0.14386, 0.18623, 0.29934, 0.60084, 1.4058, 3.5554, 9.2959", \
+                        "0.14402, 0.18610, 0.29922, 0.60085, 1.4058, 3.5555, 9.2959", \
+                        "0.16160, 0.19950, 0.30429, 0.60076, 1.4059, 3.5555, 9.2958", \
+                        "0.22749, 0.26676, 0.36361, 0.62613, 1.4058, 3.5555, 9.2959");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015432, 0.019819, 0.031451, 0.062365, 0.14536, 0.36757, 0.96137", \
-                        "0.015146, 0.019570, 0.031300, 0.062341, 0.14534, 0.36762, 0.96142", \
-                        "0.018047, 0.021528, 0.031810, 0.062249, 0.14536, 0.36756, 0.96134", \
-                        "0.028494, 0.032735, 0.041880, 0.066386, 0.14532, 0.36757, 0.96137", \
-                        "0.047476, 0.054099, 0.068067, 0.094920, 0.15709, 0.36761, 0.96133", \
-                        "0.083475, 0.093805, 0.11547, 0.15621, 0.22714, 0.39281, 0.96145", \
-                        "0.15455, 0.17167, 0.20633, 0.26837, 0.37424, 0.55310, 1.0072");
+                    values ("0.019467, 0.024467, 0.037725, 0.072994, 0.16711, 0.41730, 1.0835", \
+                        "0.019153, 0.024295, 0.037666, 0.073052, 0.16717, 0.41732, 1.0836", \
+                        "0.021406, 0.025629, 0.037853, 0.073075, 0.16724, 0.41729, 1.0837", \
+                        "0.032818, 0.037132, 0.046891, 0.076057, 0.16729, 0.41741, 1.0836", \
+                        "0.054354, 0.060888, 0.075072, 0.10319, 0.17663, 0.41737, 1.0834", \
+                        "0.094602, 0.10479, 0.12623, 0.16783, 0.24283, 0.43714, 1.0837", \
+                        "0.17347, 0.18934, 0.22248, 0.28520, 0.39541, 0.58751, 1.1182");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0075977, 0.0087085, 0.011623, 0.019299, 0.039666, 0.090254, 0.18978", \
-                        "0.0074813, 0.0085902, 0.011530, 0.019242, 0.039638, 0.090257, 0.18983", \
-                        "0.0073693, 0.0084879, 0.011409, 0.019142, 0.039580, 0.090261, 0.18997", \
-                        "0.0073072, 0.0083958, 0.011294, 0.019025, 0.039483, 0.090262, 0.19017", \
-                        "0.0072530, 0.0083363, 0.011228, 0.018916, 0.039361, 0.090337, 0.19081", \
-                        "0.0072174, 0.0082982, 0.011177, 0.018846, 0.039263, 0.090564, 0.19237", \
-                        "0.0071843, 0.0082683, 0.011144, 0.018798, 0.039201, 0.091136, 0.19590");
+                    values ("0.0086005, 0.0097057, 0.012611, 0.020275, 0.040611, 0.089905, 0.18203", \
+                        "0.0084810, 0.0095953, 0.012524, 0.020224, 0.040588, 0.089911, 0.18208", \
+                        "0.0083661, 0.0094734, 0.012402, 0.020133, 0.040539, 0.089924, 0.18219", \
+                        "0.0082842, 0.0093781, 0.012288, 0.020010, 0.040452, 0.089957, 0.18246", \
+                        "0.0082284, 0.0093133, 0.012206, 0.019897, 0.040333, 0.090074, 0.18317", \
+                        "0.0081896, 0.0092707, 0.012152, 0.019821, 0.040228, 0.090400, 0.18490", \
+                        "0.0081594, 0.0092372, 0.012113, 0.019771, 0.040167, 0.091162, 0.18878");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00041336, -0.00064977, -0.0034999, -0.011124, -0.031471, -0.085808, -0.23093", \
-                        "0.00037167, -0.00068841, -0.0035431, -0.011160, -0.031511, -0.085840, -0.23090", \
-                        "0.00031576, -0.00074593, -0.0035941, -0.011199, -0.031540, -0.085874, -0.23099", \
-                        "0.00023675, -0.00081777, -0.0036456, -0.011239, -0.031564, -0.085905, -0.23099", \
-                        "0.00012587, -0.00091904, -0.0037296, -0.011297, -0.031601, -0.085920, -0.23103", \
-                        "0.000016008, -0.0010289, -0.0038341, -0.011379, -0.031652, -0.085942, -0.23104", \
-                        "-0.000058443, -0.0011109, -0.0039291, -0.011480, -0.031730, -0.085987, -0.23106");
+                    values ("0.00039066, -0.00067722, -0.0035291, -0.011147, -0.031493, -0.085830, -0.23095", \
+                        "0.00035119, -0.00071487, -0.0035648, -0.011181, -0.031526, -0.085863, -0.23098", \
+                        "0.00029556, -0.00076581, -0.0036092, -0.011219, -0.031560, -0.085895, -0.23101", \
+                        "0.00021663, -0.00083666, -0.0036658, -0.011260, -0.031590, -0.085920, -0.23104", \
+                        "0.00010685, -0.00093697, -0.0037492, -0.011317, -0.031624, -0.085940, -0.23105", \
+                        "-0.0000011934, -0.0010473, -0.0038537, -0.011400, -0.031673, -0.085964, -0.23107", \
+                        "-0.000079729, -0.0011346, -0.0039497, -0.011501, -0.031752, -0.086010, -0.23108");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14892, 0.18177, 0.26791, 0.49480, 1.0975, 2.7048, 6.9958", \
-                        "0.15349, 0.18644, 0.27314, 0.50107, 1.1046, 2.7124, 7.0037", \
-                        "0.16893, 0.20159, 0.28809, 0.51664, 1.1214, 2.7301, 7.0218", \
-                        "0.20877, 0.24105, 0.32695, 0.55500, 1.1605, 2.7704, 7.0630", \
-                        "0.29822, 0.33036, 0.41578, 0.64299, 1.2478, 2.8586, 7.1525", \
-                        "0.49420, 0.53011, 0.61670, 0.84356, 1.4475, 3.0578, 7.3527", \
-                        "0.89269, 0.94321, 1.0576, 1.3044, 1.9090, 3.5187, 7.8134");
+                    values ("0.16908, 0.20330, 0.29268, 0.52756, 1.1510, 2.8135, 7.2519", \
+                        "0.17348, 0.20794, 0.29802, 0.53395, 1.1582, 2.8211, 7.2597", \
+                        "0.18848, 0.22266, 0.31276, 0.54957, 1.1750, 2.8387, 7.2777", \
+                        "0.22778, 0.26164, 0.35111, 0.58766, 1.2141, 2.8791, 7.3188", \
+                        "0.31690, 0.35050, 0.43943, 0.67505, 1.3012, 2.9673, 7.4083", \
+                        "0.51502, 0.55095, 0.63980, 0.87491, 1.5000, 3.1660, 7.6082", \
+                        "0.92092, 0.97022, 1.0842, 1.3348, 1.9603, 3.6255, 8.0679");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020179, 0.023956, 0.033590, 0.058252, 0.12281, 0.29417, 0.75118", \
-                        "0.026281, 0.030004, 0.039587, 0.064234, 0.12878, 0.30019, 0.75710", \
-                        "0.040391, 0.044307, 0.053660, 0.078201, 0.14273, 0.31408, 0.77108", \
-                        "0.064968, 0.071075, 0.084413, 0.11077, 0.17511, 0.34638, 0.80329", \
-                        "0.10466, 0.11452, 0.13598, 0.17719, 0.25030, 0.42119, 0.87790", \
-                        "0.16710, 0.18359, 0.21904, 0.28620, 0.40178, 0.59458, 1.0504", \
-                        "0.25903, 0.28775, 0.34864, 0.46146, 0.65021, 0.95233, 1.4497");
+                    values ("0.023689, 0.027883, 0.038572, 0.065949, 0.13768, 0.32790, 0.83430", \
+                        "0.029713, 0.033882, 0.044553, 0.071958, 0.14372, 0.33395, 0.84029", \
+                        "0.044128, 0.048121, 0.058598, 0.085949, 0.15774, 0.34798, 0.85430", \
+                        "0.070741, 0.076876, 0.090490, 0.11850, 0.19015, 0.38035, 0.88669", \
+                        "0.11399, 0.12384, 0.14539, 0.18765, 0.26501, 0.45485, 0.96102", \
+                        "0.18233, 0.19840, 0.23371, 0.30193, 0.42142, 0.62697, 1.1323", \
+                        "0.28353, 0.31125, 0.37112, 0.48478, 0.67873, 0.99327, 1.5289");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12100, 0.16177, 0.27118, 0.56281, 1.3412, 3.4197, 8.9700", \
-                        "0.12105, 0.16173, 0.27109, 0.56277, 1.3413, 3.4198, 8.9700", \
-                        "0.12109, 0.16194, 0.27125, 0.56276, 1.3412, 3.4197, 8.9700", \
-                        "0.12110, 0.16200, 0.27116, 0.56283, 1.3412, 3.4197, 8.9700", \
-                        "0.12128, 0.16210, 0.27128, 0.56280, 1.3413, 3.4197, 8.9700", \
-                        "0.14203, 0.17765, 0.27775, 0.56287, 1.3413, 3.4198, 8.9700", \
-                        "0.20500, 0.24455, 0.34036, 0.59130, 1.3413, 3.4198, 8.9701");
+                    values ("0.14399, 0.18643, 0.29938, 0.60088, 1.4058, 3.5554, 9.2959", \
+                        "0.14373, 0.18641, 0.29929, 0.60089, 1.4058, 3.5555, 9.2959", \
+                        "0.14396, 0.18620, 0.29945, 0.60090, 1.4058, 3.5555, 9.2958", \
+                        "0.14386, 0.18623, 0.29934, 0.60084, 1.4058, 3.5554, 9.2959", \
+                        "0.14402, 0.18610, 0.29922, 0.60085, 1.4058, 3.5555, 9.2959", \
+                        "0.16160, 0.19950, 0.30429, 0.60076, 1.4059, 3.5555, 9.2958", \
+                        "0.22749, 0.26676, 0.36361, 0.62613, 1.4058, 3.5555, 9.2959");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015432, 0.019819, 0.031451, 0.062365, 0.14536, 0.36757, 0.96137", \
-                        "0.015146, 0.019570, 0.031300, 0.062341, 0.14534, 0.36762, 0.96142", \
-                        "0.018047, 0.021528, 0.031810, 0.062249, 0.14536, 0.36756, 0.96134", \
-                        "0.028494, 0.032735, 0.041880, 0.066386, 0.14532, 0.36757, 0.96137", \
-                        "0.047476, 0.054099, 0.068067, 0.094920, 0.15709, 0.36761, 0.96133", \
-                        "0.083475, 0.093805, 0.11547, 0.15621, 0.22714, 0.39281, 0.96145", \
-                        "0.15455, 0.17167, 0.20633, 0.26837, 0.37424, 0.55310, 1.0072");
+                    values ("0.019467, 0.024467, 0.037725, 0.072994, 0.16711, 0.41730, 1.0835", \
+                        "0.019153, 0.024295, 0.037666, 0.073052, 0.16717, 0.41732, 1.0836", \
+                        "0.021406, 0.025629, 0.037853, 0.073075, 0.16724, 0.41729, 1.0837", \
+                        "0.032818, 0.037132, 0.046891, 0.076057, 0.16729, 0.41741, 1.0836", \
+                        "0.054354, 0.060888, 0.075072, 0.10319, 0.17663, 0.41737, 1.0834", \
+                        "0.094602, 0.10479, 0.12623, 0.16783, 0.24283, 0.43714, 1.0837", \
+                        "0.17347, 0.18934, 0.22248, 0.28520, 0.39541, 0.58751, 1.1182");
                 }
             }
         }

@@ -52,13 +52,13 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v60") {
     }
     cell ("gatelabs__lsiso_1") {
         area : 47.546;
-        cell_leakage_power : 0.015553;
+        cell_leakage_power : 0.015552;
         leakage_power () {
-            value : 0.014217;
+            value : 0.014216;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.014217;
+            value : 0.014216;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0044286;
-            rise_capacitance : 0.0044293;
-            fall_capacitance : 0.0044280;
+            capacitance : 0.0044731;
+            rise_capacitance : 0.0044733;
+            fall_capacitance : 0.0044729;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0019955;
-            rise_capacitance : 0.0019880;
-            fall_capacitance : 0.0020030;
+            capacitance : 0.0021067;
+            rise_capacitance : 0.0021019;
+            fall_capacitance : 0.0021115;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.028657;
+            max_capacitance : 0.026677;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15608, 0.18985, 0.27743, 0.50557, 1.1087, 2.7162, 7.0073", \
-                        "0.16133, 0.19497, 0.28260, 0.51112, 1.1147, 2.7223, 7.0134", \
-                        "0.17323, 0.20669, 0.29436, 0.52360, 1.1281, 2.7362, 7.0276", \
-                        "0.19982, 0.23307, 0.32049, 0.55002, 1.1556, 2.7647, 7.0564", \
-                        "0.25049, 0.28350, 0.37048, 0.59974, 1.2059, 2.8161, 7.1087", \
-                        "0.34694, 0.37984, 0.46661, 0.69547, 1.3014, 2.9125, 7.2062", \
-                        "0.54593, 0.57863, 0.66495, 0.89331, 1.4989, 3.1102, 7.4050");
+                    values ("0.17205, 0.20652, 0.29659, 0.53202, 1.1554, 2.8178, 7.2561", \
+                        "0.17750, 0.21194, 0.30222, 0.53804, 1.1616, 2.8240, 7.2623", \
+                        "0.18944, 0.22383, 0.31444, 0.55118, 1.1756, 2.8383, 7.2767", \
+                        "0.21619, 0.25039, 0.34091, 0.57826, 1.2039, 2.8674, 7.3061", \
+                        "0.26772, 0.30167, 0.39176, 0.62900, 1.2554, 2.9202, 7.3596", \
+                        "0.36563, 0.39948, 0.48943, 0.72634, 1.3528, 3.0185, 7.4589", \
+                        "0.56297, 0.59658, 0.68604, 0.92251, 1.5488, 3.2148, 7.6563");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.45112, 0.46169, 0.48377, 0.52595, 0.60775, 0.78759, 1.2453", \
-                        "0.45063, 0.46118, 0.48324, 0.52542, 0.60724, 0.78711, 1.2449", \
-                        "0.46145, 0.47198, 0.49396, 0.53610, 0.61794, 0.79781, 1.2555", \
-                        "0.49845, 0.50894, 0.53086, 0.57297, 0.65479, 0.83466, 1.2923", \
-                        "0.59220, 0.60265, 0.62457, 0.66665, 0.74844, 0.92834, 1.3860", \
-                        "0.80356, 0.81410, 0.83592, 0.87800, 0.95975, 1.1396, 1.5972", \
-                        "1.2187, 1.2292, 1.2512, 1.2934, 1.3753, 1.5551, 2.0126");
+                    values ("0.45362, 0.46385, 0.48573, 0.52909, 0.61597, 0.81208, 1.3164", \
+                        "0.45274, 0.46303, 0.48490, 0.52827, 0.61518, 0.81139, 1.3157", \
+                        "0.46249, 0.47271, 0.49452, 0.53789, 0.62480, 0.82096, 1.3252", \
+                        "0.49832, 0.50849, 0.53029, 0.57358, 0.66048, 0.85664, 1.3610", \
+                        "0.59111, 0.60124, 0.62301, 0.66624, 0.75308, 0.94930, 1.4536", \
+                        "0.79910, 0.80925, 0.83098, 0.87419, 0.96102, 1.1571, 1.6614", \
+                        "1.2057, 1.2159, 1.2378, 1.2812, 1.3682, 1.5642, 2.0684");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12180, 0.16237, 0.27148, 0.56287, 1.3411, 3.4196, 8.9699", \
-                        "0.12173, 0.16222, 0.27151, 0.56282, 1.3411, 3.4196, 8.9698", \
-                        "0.12154, 0.16245, 0.27147, 0.56286, 1.3411, 3.4196, 8.9699", \
-                        "0.12161, 0.16249, 0.27153, 0.56291, 1.3411, 3.4196, 8.9699", \
-                        "0.12209, 0.16280, 0.27154, 0.56292, 1.3411, 3.4196, 8.9699", \
-                        "0.12332, 0.16366, 0.27248, 0.56320, 1.3411, 3.4196, 8.9699", \
-                        "0.12574, 0.16537, 0.27306, 0.56422, 1.3417, 3.4197, 8.9699");
+                    values ("0.14281, 0.18570, 0.29945, 0.60122, 1.4058, 3.5554, 9.2958", \
+                        "0.14277, 0.18564, 0.29942, 0.60129, 1.4057, 3.5553, 9.2958", \
+                        "0.14253, 0.18551, 0.29932, 0.60124, 1.4058, 3.5554, 9.2958", \
+                        "0.14270, 0.18521, 0.29932, 0.60120, 1.4057, 3.5554, 9.2958", \
+                        "0.14323, 0.18571, 0.29935, 0.60133, 1.4058, 3.5554, 9.2957", \
+                        "0.14447, 0.18657, 0.30032, 0.60181, 1.4058, 3.5554, 9.2957", \
+                        "0.14609, 0.18767, 0.30071, 0.60262, 1.4065, 3.5554, 9.2957");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049039, 0.055126, 0.068746, 0.10027, 0.17602, 0.38278, 0.96768", \
-                        "0.049201, 0.055131, 0.068835, 0.10028, 0.17604, 0.38278, 0.96758", \
-                        "0.049254, 0.055092, 0.068810, 0.10027, 0.17606, 0.38279, 0.96762", \
-                        "0.049249, 0.054970, 0.068871, 0.10035, 0.17607, 0.38279, 0.96764", \
-                        "0.049188, 0.055259, 0.068907, 0.10037, 0.17608, 0.38279, 0.96768", \
-                        "0.049173, 0.055065, 0.068930, 0.10036, 0.17608, 0.38283, 0.96768", \
-                        "0.049475, 0.055702, 0.069359, 0.10074, 0.17623, 0.38284, 0.96770");
+                    values ("0.053268, 0.059403, 0.073742, 0.10794, 0.19279, 0.42638, 1.0818", \
+                        "0.053481, 0.059439, 0.073823, 0.10800, 0.19279, 0.42644, 1.0818", \
+                        "0.053532, 0.059468, 0.073802, 0.10800, 0.19281, 0.42642, 1.0821", \
+                        "0.053268, 0.059482, 0.073872, 0.10801, 0.19281, 0.42642, 1.0819", \
+                        "0.053347, 0.059461, 0.073831, 0.10796, 0.19283, 0.42638, 1.0818", \
+                        "0.053248, 0.059256, 0.073848, 0.10804, 0.19283, 0.42638, 1.0821", \
+                        "0.053724, 0.059850, 0.074391, 0.10847, 0.19299, 0.42656, 1.0821");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020430, 0.021587, 0.024532, 0.032246, 0.052649, 0.10321, 0.20260", \
-                        "0.020369, 0.021511, 0.024466, 0.032209, 0.052612, 0.10320, 0.20265", \
-                        "0.020247, 0.021375, 0.024346, 0.032093, 0.052531, 0.10318, 0.20277", \
-                        "0.020290, 0.021414, 0.024368, 0.032147, 0.052625, 0.10339, 0.20338", \
-                        "0.021219, 0.022335, 0.025269, 0.033027, 0.053520, 0.10463, 0.20560", \
-                        "0.023998, 0.025105, 0.028022, 0.035765, 0.056268, 0.10802, 0.21156", \
-                        "0.031232, 0.032318, 0.035212, 0.042912, 0.063391, 0.11625, 0.22569");
+                    values ("0.018350, 0.019467, 0.022385, 0.030058, 0.050391, 0.099666, 0.19174", \
+                        "0.018263, 0.019386, 0.022312, 0.029999, 0.050339, 0.099635, 0.19177", \
+                        "0.018188, 0.019303, 0.022240, 0.029957, 0.050329, 0.099683, 0.19195", \
+                        "0.018316, 0.019430, 0.022364, 0.030102, 0.050520, 0.10003, 0.19267", \
+                        "0.019205, 0.020312, 0.023235, 0.030973, 0.051424, 0.10132, 0.19499", \
+                        "0.021754, 0.022847, 0.025761, 0.033483, 0.053955, 0.10466, 0.20099", \
+                        "0.028041, 0.029116, 0.032011, 0.039702, 0.060164, 0.11229, 0.21492");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034325, 0.033361, 0.030699, 0.023316, 0.0030653, -0.051278, -0.19643", \
-                        "0.033372, 0.032414, 0.029762, 0.022352, 0.0020990, -0.052230, -0.19738", \
-                        "0.032554, 0.031587, 0.028928, 0.021504, 0.0012571, -0.053074, -0.19816", \
-                        "0.031984, 0.031023, 0.028353, 0.020906, 0.00067315, -0.053658, -0.19876", \
-                        "0.031560, 0.030596, 0.027920, 0.020494, 0.00023533, -0.054087, -0.19928", \
-                        "0.031752, 0.030780, 0.028098, 0.020661, 0.00040677, -0.053914, -0.19906", \
-                        "0.032545, 0.031576, 0.028884, 0.021450, 0.0012042, -0.053123, -0.19826");
+                    values ("0.031538, 0.030558, 0.027869, 0.020421, 0.00015637, -0.054187, -0.19934", \
+                        "0.030699, 0.029722, 0.027031, 0.019577, -0.00068619, -0.055020, -0.20017", \
+                        "0.029908, 0.028925, 0.026222, 0.018762, -0.0014994, -0.055831, -0.20097", \
+                        "0.029335, 0.028346, 0.025638, 0.018174, -0.0020888, -0.056421, -0.20156", \
+                        "0.028933, 0.027944, 0.025226, 0.017762, -0.0025103, -0.056837, -0.20198", \
+                        "0.029118, 0.028127, 0.025409, 0.017934, -0.0023359, -0.056663, -0.20181", \
+                        "0.029763, 0.028767, 0.026050, 0.018576, -0.0016896, -0.056020, -0.20116");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.15608, 0.18985, 0.27743, 0.50557, 1.1087, 2.7162, 7.0073", \
-                        "0.16133, 0.19497, 0.28260, 0.51112, 1.1147, 2.7223, 7.0134", \
-                        "0.17323, 0.20669, 0.29436, 0.52360, 1.1281, 2.7362, 7.0276", \
-                        "0.19982, 0.23307, 0.32049, 0.55002, 1.1556, 2.7647, 7.0564", \
-                        "0.25049, 0.28350, 0.37048, 0.59974, 1.2059, 2.8161, 7.1087", \
-                        "0.34694, 0.37984, 0.46661, 0.69547, 1.3014, 2.9125, 7.2062", \
-                        "0.54593, 0.57863, 0.66495, 0.89331, 1.4989, 3.1102, 7.4050");
+                    values ("0.17205, 0.20652, 0.29659, 0.53202, 1.1554, 2.8178, 7.2561", \
+                        "0.17750, 0.21194, 0.30222, 0.53804, 1.1616, 2.8240, 7.2623", \
+                        "0.18944, 0.22383, 0.31444, 0.55118, 1.1756, 2.8383, 7.2767", \
+                        "0.21619, 0.25039, 0.34091, 0.57826, 1.2039, 2.8674, 7.3061", \
+                        "0.26772, 0.30167, 0.39176, 0.62900, 1.2554, 2.9202, 7.3596", \
+                        "0.36563, 0.39948, 0.48943, 0.72634, 1.3528, 3.0185, 7.4589", \
+                        "0.56297, 0.59658, 0.68604, 0.92251, 1.5488, 3.2148, 7.6563");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.45112, 0.46169, 0.48377, 0.52595, 0.60775, 0.78759, 1.2453", \
-                        "0.45063, 0.46118, 0.48324, 0.52542, 0.60724, 0.78711, 1.2449", \
-                        "0.46145, 0.47198, 0.49396, 0.53610, 0.61794, 0.79781, 1.2555", \
-                        "0.49845, 0.50894, 0.53086, 0.57297, 0.65479, 0.83466, 1.2923", \
-                        "0.59220, 0.60265, 0.62457, 0.66665, 0.74844, 0.92834, 1.3860", \
-                        "0.80356, 0.81410, 0.83592, 0.87800, 0.95975, 1.1396, 1.5972", \
-                        "1.2187, 1.2292, 1.2512, 1.2934, 1.3753, 1.5551, 2.0126");
+                    values ("0.45362, 0.46385, 0.48573, 0.52909, 0.61597, 0.81208, 1.3164", \
+                        "0.45274, 0.46303, 0.48490, 0.52827, 0.61518, 0.81139, 1.3157", \
+                        "0.46249, 0.47271, 0.49452, 0.53789, 0.62480, 0.82096, 1.3252", \
+                        "0.49832, 0.50849, 0.53029, 0.57358, 0.66048, 0.85664, 1.3610", \
+                        "0.59111, 0.60124, 0.62301, 0.66624, 0.75308, 0.94930, 1.4536", \
+                        "0.79910, 0.80925, 0.83098, 0.87419, 0.96102, 1.1571, 1.6614", \
+                        "1.2057, 1.2159, 1.2378, 1.2812, 1.3682, 1.5642, 2.0684");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12180, 0.16237, 0.27148, 0.56287, 1.3411, 3.4196, 8.9699", \
-                        "0.12173, 0.16222, 0.27151, 0.56282, 1.3411, 3.4196, 8.9698", \
-                        "0.12154, 0.16245, 0.27147, 0.56286, 1.3411, 3.4196, 8.9699", \
-                        "0.12161, 0.16249, 0.27153, 0.56291, 1.3411, 3.4196, 8.9699", \
-                        "0.12209, 0.16280, 0.27154, 0.56292, 1.3411, 3.4196, 8.9699", \
-                        "0.12332, 0.16366, 0.27248, 0.56320, 1.3411, 3.4196, 8.9699", \
-                        "0.12574, 0.16537, 0.27306, 0.56422, 1.3417, 3.4197, 8.9699");
+                    values ("0.14281, 0.18570, 0.29945, 0.60122, 1.4058, 3.5554, 9.2958", \
+                        "0.14277, 0.18564, 0.29942, 0.60129, 1.4057, 3.5553, 9.2958", \
+                        "0.14253, 0.18551, 0.29932, 0.60124, 1.4058, 3.5554, 9.2958", \
+                        "0.14270, 0.18521, 0.29932, 0.60120, 1.4057, 3.5554, 9.2958", \
+                        "0.14323, 0.18571, 0.29935, 0.60133, 1.4058, 3.5554, 9.2957", \
+                        "0.14447, 0.18657, 0.30032, 0.60181, 1.4058, 3.5554, 9.2957", \
+                        "0.14609, 0.18767, 0.30071, 0.60262, 1.4065, 3.5554, 9.2957");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049039, 0.055126, 0.068746, 0.10027, 0.17602, 0.38278, 0.96768", \
-                        "0.049201, 0.055131, 0.068835, 0.10028, 0.17604, 0.38278, 0.96758", \
-                        "0.049254, 0.055092, 0.068810, 0.10027, 0.17606, 0.38279, 0.96762", \
-                        "0.049249, 0.054970, 0.068871, 0.10035, 0.17607, 0.38279, 0.96764", \
-                        "0.049188, 0.055259, 0.068907, 0.10037, 0.17608, 0.38279, 0.96768", \
-                        "0.049173, 0.055065, 0.068930, 0.10036, 0.17608, 0.38283, 0.96768", \
-                        "0.049475, 0.055702, 0.069359, 0.10074, 0.17623, 0.38284, 0.96770");
+                    values ("0.053268, 0.059403, 0.073742, 0.10794, 0.19279, 0.42638, 1.0818", \
+                        "0.053481, 0.059439, 0.073823, 0.10800, 0.19279, 0.42644, 1.0818", \
+                        "0.053532, 0.059468, 0.073802, 0.10800, 0.19281, 0.42642, 1.0821", \
+                        "0.053268, 0.059482, 0.073872, 0.10801, 0.19281, 0.42642, 1.0819", \
+                        "0.053347, 0.059461, 0.073831, 0.10796, 0.19283, 0.42638, 1.0818", \
+                        "0.053248, 0.059256, 0.073848, 0.10804, 0.19283, 0.42638, 1.0821", \
+                        "0.053724, 0.059850, 0.074391, 0.10847, 0.19299, 0.42656, 1.0821");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14875, 0.18160, 0.26773, 0.49462, 1.0973, 2.7046, 6.9957", \
-                        "0.15332, 0.18627, 0.27297, 0.50090, 1.1044, 2.7122, 7.0035", \
-                        "0.16877, 0.20142, 0.28792, 0.51647, 1.1212, 2.7299, 7.0216", \
-                        "0.20861, 0.24089, 0.32680, 0.55485, 1.1603, 2.7702, 7.0628", \
-                        "0.29811, 0.33024, 0.41565, 0.64286, 1.2477, 2.8585, 7.1523", \
-                        "0.49412, 0.53003, 0.61661, 0.84346, 1.4474, 3.0577, 7.3526", \
-                        "0.89265, 0.94317, 1.0576, 1.3043, 1.9089, 3.5186, 7.8133");
+                    values ("0.16891, 0.20313, 0.29252, 0.52741, 1.1508, 2.8133, 7.2517", \
+                        "0.17331, 0.20777, 0.29786, 0.53380, 1.1580, 2.8209, 7.2595", \
+                        "0.18831, 0.22250, 0.31259, 0.54941, 1.1748, 2.8386, 7.2775", \
+                        "0.22761, 0.26149, 0.35097, 0.58752, 1.2140, 2.8789, 7.3187", \
+                        "0.31679, 0.35038, 0.43932, 0.67494, 1.3011, 2.9672, 7.4082", \
+                        "0.51495, 0.55089, 0.63972, 0.87483, 1.4999, 3.1659, 7.6081", \
+                        "0.92089, 0.97018, 1.0842, 1.3347, 1.9602, 3.6255, 8.0679");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020187, 0.023962, 0.033591, 0.058254, 0.12279, 0.29419, 0.75118", \
-                        "0.026289, 0.030009, 0.039588, 0.064234, 0.12878, 0.30017, 0.75711", \
-                        "0.040390, 0.044310, 0.053662, 0.078200, 0.14273, 0.31409, 0.77107", \
-                        "0.064970, 0.071077, 0.084413, 0.11077, 0.17511, 0.34638, 0.80331", \
-                        "0.10466, 0.11451, 0.13598, 0.17719, 0.25030, 0.42120, 0.87781", \
-                        "0.16709, 0.18358, 0.21904, 0.28619, 0.40178, 0.59452, 1.0504", \
-                        "0.25903, 0.28774, 0.34864, 0.46146, 0.65021, 0.95233, 1.4497");
+                    values ("0.023694, 0.027886, 0.038570, 0.065944, 0.13766, 0.32790, 0.83430", \
+                        "0.029717, 0.033883, 0.044551, 0.071953, 0.14372, 0.33395, 0.84029", \
+                        "0.044129, 0.048121, 0.058596, 0.085945, 0.15773, 0.34798, 0.85430", \
+                        "0.070735, 0.076870, 0.090488, 0.11850, 0.19015, 0.38031, 0.88668", \
+                        "0.11397, 0.12383, 0.14538, 0.18764, 0.26500, 0.45485, 0.96101", \
+                        "0.18231, 0.19839, 0.23370, 0.30193, 0.42142, 0.62696, 1.1323", \
+                        "0.28352, 0.31124, 0.37112, 0.48478, 0.67873, 0.99327, 1.5289");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12088, 0.16165, 0.27104, 0.56268, 1.3411, 3.4196, 8.9699", \
-                        "0.12094, 0.16164, 0.27098, 0.56264, 1.3411, 3.4196, 8.9699", \
-                        "0.12098, 0.16183, 0.27113, 0.56265, 1.3411, 3.4196, 8.9698", \
-                        "0.12099, 0.16187, 0.27106, 0.56263, 1.3411, 3.4196, 8.9698", \
-                        "0.12122, 0.16198, 0.27113, 0.56268, 1.3411, 3.4196, 8.9699", \
-                        "0.14191, 0.17755, 0.27764, 0.56275, 1.3411, 3.4196, 8.9699", \
-                        "0.20496, 0.24449, 0.34027, 0.59120, 1.3412, 3.4196, 8.9699");
+                    values ("0.14390, 0.18635, 0.29929, 0.60079, 1.4057, 3.5553, 9.2958", \
+                        "0.14361, 0.18631, 0.29923, 0.60079, 1.4057, 3.5554, 9.2958", \
+                        "0.14388, 0.18613, 0.29937, 0.60081, 1.4057, 3.5554, 9.2958", \
+                        "0.14386, 0.18615, 0.29929, 0.60077, 1.4057, 3.5553, 9.2958", \
+                        "0.14393, 0.18603, 0.29918, 0.60075, 1.4058, 3.5554, 9.2958", \
+                        "0.16155, 0.19942, 0.30418, 0.60066, 1.4058, 3.5554, 9.2957", \
+                        "0.22745, 0.26671, 0.36355, 0.62605, 1.4057, 3.5554, 9.2958");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015429, 0.019805, 0.031437, 0.062352, 0.14535, 0.36756, 0.96137", \
-                        "0.015133, 0.019556, 0.031289, 0.062328, 0.14533, 0.36763, 0.96139", \
-                        "0.017981, 0.021510, 0.031798, 0.062242, 0.14535, 0.36756, 0.96139", \
-                        "0.028457, 0.032705, 0.041863, 0.066375, 0.14531, 0.36757, 0.96135", \
-                        "0.047436, 0.054066, 0.068043, 0.094905, 0.15711, 0.36761, 0.96140", \
-                        "0.083420, 0.093767, 0.11544, 0.15619, 0.22713, 0.39321, 0.96145", \
-                        "0.15449, 0.17163, 0.20630, 0.26835, 0.37423, 0.55309, 1.0072");
+                    values ("0.019465, 0.024458, 0.037705, 0.072979, 0.16708, 0.41726, 1.0834", \
+                        "0.019137, 0.024279, 0.037646, 0.073038, 0.16717, 0.41732, 1.0836", \
+                        "0.021389, 0.025609, 0.037838, 0.073050, 0.16723, 0.41728, 1.0837", \
+                        "0.032792, 0.037108, 0.046872, 0.076045, 0.16729, 0.41738, 1.0836", \
+                        "0.054314, 0.060859, 0.075051, 0.10317, 0.17662, 0.41737, 1.0835", \
+                        "0.094571, 0.10476, 0.12620, 0.16782, 0.24283, 0.43715, 1.0836", \
+                        "0.17343, 0.18931, 0.22246, 0.28519, 0.39540, 0.58751, 1.1182");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0075748, 0.0086851, 0.011600, 0.019276, 0.039642, 0.090233, 0.18976", \
-                        "0.0074583, 0.0085668, 0.011506, 0.019219, 0.039615, 0.090236, 0.18981", \
-                        "0.0073461, 0.0084647, 0.011385, 0.019127, 0.039557, 0.090238, 0.18995", \
-                        "0.0072840, 0.0083726, 0.011270, 0.018993, 0.039460, 0.090241, 0.19015", \
-                        "0.0072298, 0.0083131, 0.011203, 0.018893, 0.039340, 0.090313, 0.19079", \
-                        "0.0071938, 0.0082749, 0.011154, 0.018823, 0.039239, 0.090541, 0.19236", \
-                        "0.0071607, 0.0082457, 0.011121, 0.018775, 0.039178, 0.091115, 0.19588");
+                    values ("0.0085779, 0.0096840, 0.012588, 0.020253, 0.040589, 0.089884, 0.18201", \
+                        "0.0084584, 0.0095727, 0.012501, 0.020202, 0.040565, 0.089891, 0.18206", \
+                        "0.0083434, 0.0094508, 0.012380, 0.020110, 0.040516, 0.089904, 0.18218", \
+                        "0.0082597, 0.0093554, 0.012265, 0.019987, 0.040429, 0.089937, 0.18245", \
+                        "0.0082058, 0.0092906, 0.012183, 0.019874, 0.040310, 0.090052, 0.18315", \
+                        "0.0081668, 0.0092480, 0.012129, 0.019798, 0.040206, 0.090378, 0.18488", \
+                        "0.0081367, 0.0092147, 0.012091, 0.019748, 0.040144, 0.091142, 0.18876");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00043662, -0.00062650, -0.0034789, -0.011100, -0.031447, -0.085782, -0.23090", \
-                        "0.00039044, -0.00066492, -0.0035198, -0.011136, -0.031483, -0.085814, -0.23088", \
-                        "0.00033923, -0.00072246, -0.0035707, -0.011171, -0.031525, -0.085851, -0.23097", \
-                        "0.00026018, -0.00079436, -0.0036223, -0.011213, -0.031545, -0.085882, -0.23097", \
-                        "0.00014920, -0.00089575, -0.0037065, -0.011274, -0.031578, -0.085895, -0.23101", \
-                        "0.000039186, -0.0010057, -0.0038110, -0.011355, -0.031628, -0.085919, -0.23102", \
-                        "-0.000035293, -0.0010877, -0.0039059, -0.011457, -0.031707, -0.085963, -0.23104");
+                    values ("0.00041339, -0.00065451, -0.0035064, -0.011124, -0.031470, -0.085807, -0.23093", \
+                        "0.00037387, -0.00069206, -0.0035420, -0.011158, -0.031503, -0.085840, -0.23096", \
+                        "0.00031845, -0.00074295, -0.0035864, -0.011196, -0.031537, -0.085873, -0.23099", \
+                        "0.00023950, -0.00081381, -0.0036430, -0.011237, -0.031567, -0.085897, -0.23101", \
+                        "0.00012957, -0.00091423, -0.0037265, -0.011294, -0.031601, -0.085918, -0.23103", \
+                        "0.000021470, -0.0010246, -0.0038310, -0.011377, -0.031650, -0.085942, -0.23104", \
+                        "-0.000057125, -0.0011120, -0.0039270, -0.011478, -0.031730, -0.085987, -0.23106");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__ss_n40C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14875, 0.18160, 0.26773, 0.49462, 1.0973, 2.7046, 6.9957", \
-                        "0.15332, 0.18627, 0.27297, 0.50090, 1.1044, 2.7122, 7.0035", \
-                        "0.16877, 0.20142, 0.28792, 0.51647, 1.1212, 2.7299, 7.0216", \
-                        "0.20861, 0.24089, 0.32680, 0.55485, 1.1603, 2.7702, 7.0628", \
-                        "0.29811, 0.33024, 0.41565, 0.64286, 1.2477, 2.8585, 7.1523", \
-                        "0.49412, 0.53003, 0.61661, 0.84346, 1.4474, 3.0577, 7.3526", \
-                        "0.89265, 0.94317, 1.0576, 1.3043, 1.9089, 3.5186, 7.8133");
+                    values ("0.16891, 0.20313, 0.29252, 0.52741, 1.1508, 2.8133, 7.2517", \
+                        "0.17331, 0.20777, 0.29786, 0.53380, 1.1580, 2.8209, 7.2595", \
+                        "0.18831, 0.22250, 0.31259, 0.54941, 1.1748, 2.8386, 7.2775", \
+                        "0.22761, 0.26149, 0.35097, 0.58752, 1.2140, 2.8789, 7.3187", \
+                        "0.31679, 0.35038, 0.43932, 0.67494, 1.3011, 2.9672, 7.4082", \
+                        "0.51495, 0.55089, 0.63972, 0.87483, 1.4999, 3.1659, 7.6081", \
+                        "0.92089, 0.97018, 1.0842, 1.3347, 1.9602, 3.6255, 8.0679");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020187, 0.023962, 0.033591, 0.058254, 0.12279, 0.29419, 0.75118", \
-                        "0.026289, 0.030009, 0.039588, 0.064234, 0.12878, 0.30017, 0.75711", \
-                        "0.040390, 0.044310, 0.053662, 0.078200, 0.14273, 0.31409, 0.77107", \
-                        "0.064970, 0.071077, 0.084413, 0.11077, 0.17511, 0.34638, 0.80331", \
-                        "0.10466, 0.11451, 0.13598, 0.17719, 0.25030, 0.42120, 0.87781", \
-                        "0.16709, 0.18358, 0.21904, 0.28619, 0.40178, 0.59452, 1.0504", \
-                        "0.25903, 0.28774, 0.34864, 0.46146, 0.65021, 0.95233, 1.4497");
+                    values ("0.023694, 0.027886, 0.038570, 0.065944, 0.13766, 0.32790, 0.83430", \
+                        "0.029717, 0.033883, 0.044551, 0.071953, 0.14372, 0.33395, 0.84029", \
+                        "0.044129, 0.048121, 0.058596, 0.085945, 0.15773, 0.34798, 0.85430", \
+                        "0.070735, 0.076870, 0.090488, 0.11850, 0.19015, 0.38031, 0.88668", \
+                        "0.11397, 0.12383, 0.14538, 0.18764, 0.26500, 0.45485, 0.96101", \
+                        "0.18231, 0.19839, 0.23370, 0.30193, 0.42142, 0.62696, 1.1323", \
+                        "0.28352, 0.31124, 0.37112, 0.48478, 0.67873, 0.99327, 1.5289");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12088, 0.16165, 0.27104, 0.56268, 1.3411, 3.4196, 8.9699", \
-                        "0.12094, 0.16164, 0.27098, 0.56264, 1.3411, 3.4196, 8.9699", \
-                        "0.12098, 0.16183, 0.27113, 0.56265, 1.3411, 3.4196, 8.9698", \
-                        "0.12099, 0.16187, 0.27106, 0.56263, 1.3411, 3.4196, 8.9698", \
-                        "0.12122, 0.16198, 0.27113, 0.56268, 1.3411, 3.4196, 8.9699", \
-                        "0.14191, 0.17755, 0.27764, 0.56275, 1.3411, 3.4196, 8.9699", \
-                        "0.20496, 0.24449, 0.34027, 0.59120, 1.3412, 3.4196, 8.9699");
+                    values ("0.14390, 0.18635, 0.29929, 0.60079, 1.4057, 3.5553, 9.2958", \
+                        "0.14361, 0.18631, 0.29923, 0.60079, 1.4057, 3.5554, 9.2958", \
+                        "0.14388, 0.18613, 0.29937, 0.60081, 1.4057, 3.5554, 9.2958", \
+                        "0.14386, 0.18615, 0.29929, 0.60077, 1.4057, 3.5553, 9.2958", \
+                        "0.14393, 0.18603, 0.29918, 0.60075, 1.4058, 3.5554, 9.2958", \
+                        "0.16155, 0.19942, 0.30418, 0.60066, 1.4058, 3.5554, 9.2957", \
+                        "0.22745, 0.26671, 0.36355, 0.62605, 1.4057, 3.5554, 9.2958");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015429, 0.019805, 0.031437, 0.062352, 0.14535, 0.36756, 0.96137", \
-                        "0.015133, 0.019556, 0.031289, 0.062328, 0.14533, 0.36763, 0.96139", \
-                        "0.017981, 0.021510, 0.031798, 0.062242, 0.14535, 0.36756, 0.96139", \
-                        "0.028457, 0.032705, 0.041863, 0.066375, 0.14531, 0.36757, 0.96135", \
-                        "0.047436, 0.054066, 0.068043, 0.094905, 0.15711, 0.36761, 0.96140", \
-                        "0.083420, 0.093767, 0.11544, 0.15619, 0.22713, 0.39321, 0.96145", \
-                        "0.15449, 0.17163, 0.20630, 0.26835, 0.37423, 0.55309, 1.0072");
+                    values ("0.019465, 0.024458, 0.037705, 0.072979, 0.16708, 0.41726, 1.0834", \
+                        "0.019137, 0.024279, 0.037646, 0.073038, 0.16717, 0.41732, 1.0836", \
+                        "0.021389, 0.025609, 0.037838, 0.073050, 0.16723, 0.41728, 1.0837", \
+                        "0.032792, 0.037108, 0.046872, 0.076045, 0.16729, 0.41738, 1.0836", \
+                        "0.054314, 0.060859, 0.075051, 0.10317, 0.17662, 0.41737, 1.0835", \
+                        "0.094571, 0.10476, 0.12620, 0.16782, 0.24283, 0.43715, 1.0836", \
+                        "0.17343, 0.18931, 0.22246, 0.28519, 0.39540, 0.58751, 1.1182");
                 }
             }
         }

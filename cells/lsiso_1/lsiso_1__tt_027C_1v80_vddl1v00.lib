@@ -62,7 +62,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v00") {
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.022201;
+            value : 0.022200;
             when : "A&!SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v00") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0043687;
-            rise_capacitance : 0.0043728;
-            fall_capacitance : 0.0043646;
+            capacitance : 0.0044043;
+            rise_capacitance : 0.0044050;
+            fall_capacitance : 0.0044036;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v00") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021669;
-            rise_capacitance : 0.0021628;
-            fall_capacitance : 0.0021710;
+            capacitance : 0.0022818;
+            rise_capacitance : 0.0022773;
+            fall_capacitance : 0.0022862;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.057873;
+            max_capacitance : 0.053304;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26900, 0.29000, 0.33298, 0.44015, 0.72635, 1.4877, 3.5154", \
-                        "0.27640, 0.29740, 0.34038, 0.44753, 0.73377, 1.4951, 3.5228", \
-                        "0.29445, 0.31542, 0.35836, 0.46553, 0.75175, 1.5131, 3.5408", \
-                        "0.33890, 0.35989, 0.40284, 0.50997, 0.79604, 1.5573, 3.5852", \
-                        "0.44810, 0.46909, 0.51198, 0.61888, 0.90462, 1.6658, 3.6940", \
-                        "0.72162, 0.74224, 0.78488, 0.89129, 1.1763, 1.9373, 3.9659", \
-                        "1.3754, 1.3960, 1.4382, 1.5441, 1.8281, 2.5881, 4.6167");
+                    values ("0.28096, 0.29979, 0.34303, 0.45579, 0.75527, 1.5508, 3.6705", \
+                        "0.28886, 0.30764, 0.35088, 0.46365, 0.76318, 1.5588, 3.6784", \
+                        "0.30745, 0.32619, 0.36943, 0.48214, 0.78171, 1.5774, 3.6970", \
+                        "0.35201, 0.37080, 0.41398, 0.52665, 0.82612, 1.6218, 3.7416", \
+                        "0.45940, 0.47802, 0.52118, 0.63367, 0.93284, 1.7286, 3.8487", \
+                        "0.72355, 0.74203, 0.78496, 0.89702, 1.1957, 1.9913, 4.1118", \
+                        "1.3612, 1.3795, 1.4223, 1.5336, 1.8312, 2.6260, 4.7467");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.2954, 1.3031, 1.3193, 1.3512, 1.4140, 1.5554, 1.9209", \
-                        "1.2985, 1.3061, 1.3224, 1.3543, 1.4172, 1.5586, 1.9242", \
-                        "1.3089, 1.3166, 1.3329, 1.3648, 1.4277, 1.5692, 1.9349", \
-                        "1.3432, 1.3509, 1.3669, 1.3988, 1.4613, 1.6030, 1.9688", \
-                        "1.4401, 1.4478, 1.4640, 1.4956, 1.5581, 1.6992, 2.0649", \
-                        "1.6819, 1.6895, 1.7057, 1.7374, 1.8001, 1.9414, 2.3066", \
-                        "2.2556, 2.2633, 2.2794, 2.3112, 2.3741, 2.5158, 2.8809");
+                    values ("1.1948, 1.2023, 1.2187, 1.2518, 1.3192, 1.4747, 1.8786", \
+                        "1.1981, 1.2056, 1.2221, 1.2551, 1.3226, 1.4781, 1.8820", \
+                        "1.2091, 1.2166, 1.2331, 1.2662, 1.3337, 1.4891, 1.8931", \
+                        "1.2444, 1.2519, 1.2682, 1.3012, 1.3686, 1.5241, 1.9282", \
+                        "1.3420, 1.3495, 1.3658, 1.3987, 1.4660, 1.6212, 2.0249", \
+                        "1.5840, 1.5915, 1.6078, 1.6408, 1.7080, 1.8634, 2.2667", \
+                        "2.1573, 2.1648, 2.1812, 2.2142, 2.2819, 2.4376, 2.8408");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10612, 0.11730, 0.15453, 0.28781, 0.67706, 1.7207, 4.5079", \
-                        "0.10605, 0.11714, 0.15438, 0.28782, 0.67699, 1.7207, 4.5078", \
-                        "0.10599, 0.11710, 0.15424, 0.28777, 0.67708, 1.7207, 4.5079", \
-                        "0.10584, 0.11703, 0.15442, 0.28784, 0.67707, 1.7206, 4.5079", \
-                        "0.10518, 0.11662, 0.15409, 0.28782, 0.67700, 1.7206, 4.5079", \
-                        "0.10468, 0.11620, 0.15410, 0.28799, 0.67717, 1.7208, 4.5079", \
-                        "0.10387, 0.11564, 0.15409, 0.28803, 0.67727, 1.7208, 4.5079");
+                    values ("0.10695, 0.12044, 0.16520, 0.31069, 0.72041, 1.8159, 4.7420", \
+                        "0.10673, 0.12028, 0.16517, 0.31074, 0.72041, 1.8160, 4.7419", \
+                        "0.10661, 0.12044, 0.16504, 0.31070, 0.72028, 1.8160, 4.7420", \
+                        "0.10672, 0.12030, 0.16507, 0.31076, 0.72038, 1.8160, 4.7420", \
+                        "0.10621, 0.11976, 0.16487, 0.31084, 0.72034, 1.8161, 4.7420", \
+                        "0.10499, 0.11917, 0.16457, 0.31074, 0.72030, 1.8160, 4.7420", \
+                        "0.10431, 0.11865, 0.16443, 0.31086, 0.72067, 1.8162, 4.7421");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033451, 0.038110, 0.048807, 0.073720, 0.13530, 0.30525, 0.78111", \
-                        "0.033481, 0.038146, 0.048829, 0.073722, 0.13530, 0.30528, 0.78112", \
-                        "0.033475, 0.038126, 0.048874, 0.073703, 0.13531, 0.30529, 0.78116", \
-                        "0.033501, 0.038129, 0.048833, 0.073741, 0.13531, 0.30528, 0.78126", \
-                        "0.033495, 0.038145, 0.048889, 0.073721, 0.13532, 0.30528, 0.78125", \
-                        "0.033513, 0.038098, 0.048890, 0.073764, 0.13533, 0.30526, 0.78121", \
-                        "0.033445, 0.038161, 0.048852, 0.073773, 0.13534, 0.30528, 0.78124");
+                    values ("0.036758, 0.041592, 0.053225, 0.080926, 0.15146, 0.34606, 0.88629", \
+                        "0.036726, 0.041568, 0.053180, 0.080899, 0.15144, 0.34595, 0.88587", \
+                        "0.036675, 0.041588, 0.053224, 0.080991, 0.15147, 0.34609, 0.88575", \
+                        "0.036750, 0.041559, 0.053167, 0.081002, 0.15148, 0.34601, 0.88627", \
+                        "0.036678, 0.041573, 0.053236, 0.080956, 0.15151, 0.34599, 0.88599", \
+                        "0.036728, 0.041581, 0.053180, 0.081021, 0.15151, 0.34609, 0.88631", \
+                        "0.036779, 0.041579, 0.053186, 0.081025, 0.15152, 0.34607, 0.88584");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043165, 0.044411, 0.047923, 0.057583, 0.083564, 0.15254, 0.33441", \
-                        "0.043047, 0.044275, 0.047785, 0.057452, 0.083450, 0.15242, 0.33434", \
-                        "0.042935, 0.044173, 0.047693, 0.057356, 0.083344, 0.15231, 0.33422", \
-                        "0.043226, 0.044458, 0.047976, 0.057650, 0.083621, 0.15259, 0.33454", \
-                        "0.044920, 0.046164, 0.049685, 0.059332, 0.085280, 0.15425, 0.33625", \
-                        "0.052283, 0.053532, 0.057037, 0.066626, 0.092513, 0.16150, 0.34359", \
-                        "0.073226, 0.074475, 0.077965, 0.087517, 0.11329, 0.18217, 0.36434");
+                    values ("0.039133, 0.040444, 0.044041, 0.053774, 0.079753, 0.14860, 0.32938", \
+                        "0.039017, 0.040329, 0.043926, 0.053663, 0.079646, 0.14849, 0.32928", \
+                        "0.038949, 0.040255, 0.043855, 0.053584, 0.079571, 0.14842, 0.32922", \
+                        "0.039221, 0.040542, 0.044132, 0.053859, 0.079839, 0.14870, 0.32952", \
+                        "0.040632, 0.041945, 0.045558, 0.055261, 0.081226, 0.15009, 0.33099", \
+                        "0.046466, 0.047782, 0.051360, 0.061021, 0.086933, 0.15582, 0.33684", \
+                        "0.064128, 0.065452, 0.069029, 0.078638, 0.10443, 0.17324, 0.35438");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.072298, 0.071060, 0.067680, 0.058400, 0.032948, -0.035773, -0.21947", \
-                        "0.071745, 0.070496, 0.067143, 0.057869, 0.032402, -0.036295, -0.21999", \
-                        "0.070819, 0.069572, 0.066203, 0.056929, 0.031490, -0.037226, -0.22090", \
-                        "0.069630, 0.068381, 0.065014, 0.055709, 0.030241, -0.038448, -0.22214", \
-                        "0.068514, 0.067269, 0.063879, 0.054575, 0.029108, -0.039617, -0.22327", \
-                        "0.067589, 0.066335, 0.062944, 0.053644, 0.028174, -0.040497, -0.22416", \
-                        "0.066813, 0.065560, 0.062166, 0.052861, 0.027408, -0.041227, -0.22489");
+                    values ("0.062139, 0.060880, 0.057466, 0.048116, 0.022601, -0.046126, -0.22981", \
+                        "0.061636, 0.060382, 0.056970, 0.047622, 0.022107, -0.046619, -0.23031", \
+                        "0.060806, 0.059549, 0.056146, 0.046796, 0.021283, -0.047420, -0.23112", \
+                        "0.059747, 0.058488, 0.055072, 0.045713, 0.020184, -0.048522, -0.23218", \
+                        "0.058733, 0.057467, 0.054047, 0.044683, 0.019156, -0.049536, -0.23325", \
+                        "0.057897, 0.056630, 0.053208, 0.043843, 0.018302, -0.050358, -0.23404", \
+                        "0.057198, 0.055931, 0.052509, 0.043144, 0.017644, -0.051015, -0.23470");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26900, 0.29000, 0.33298, 0.44015, 0.72635, 1.4877, 3.5154", \
-                        "0.27640, 0.29740, 0.34038, 0.44753, 0.73377, 1.4951, 3.5228", \
-                        "0.29445, 0.31542, 0.35836, 0.46553, 0.75175, 1.5131, 3.5408", \
-                        "0.33890, 0.35989, 0.40284, 0.50997, 0.79604, 1.5573, 3.5852", \
-                        "0.44810, 0.46909, 0.51198, 0.61888, 0.90462, 1.6658, 3.6940", \
-                        "0.72162, 0.74224, 0.78488, 0.89129, 1.1763, 1.9373, 3.9659", \
-                        "1.3754, 1.3960, 1.4382, 1.5441, 1.8281, 2.5881, 4.6167");
+                    values ("0.28096, 0.29979, 0.34303, 0.45579, 0.75527, 1.5508, 3.6705", \
+                        "0.28886, 0.30764, 0.35088, 0.46365, 0.76318, 1.5588, 3.6784", \
+                        "0.30745, 0.32619, 0.36943, 0.48214, 0.78171, 1.5774, 3.6970", \
+                        "0.35201, 0.37080, 0.41398, 0.52665, 0.82612, 1.6218, 3.7416", \
+                        "0.45940, 0.47802, 0.52118, 0.63367, 0.93284, 1.7286, 3.8487", \
+                        "0.72355, 0.74203, 0.78496, 0.89702, 1.1957, 1.9913, 4.1118", \
+                        "1.3612, 1.3795, 1.4223, 1.5336, 1.8312, 2.6260, 4.7467");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.2954, 1.3031, 1.3193, 1.3512, 1.4140, 1.5554, 1.9209", \
-                        "1.2985, 1.3061, 1.3224, 1.3543, 1.4172, 1.5586, 1.9242", \
-                        "1.3089, 1.3166, 1.3329, 1.3648, 1.4277, 1.5692, 1.9349", \
-                        "1.3432, 1.3509, 1.3669, 1.3988, 1.4613, 1.6030, 1.9688", \
-                        "1.4401, 1.4478, 1.4640, 1.4956, 1.5581, 1.6992, 2.0649", \
-                        "1.6819, 1.6895, 1.7057, 1.7374, 1.8001, 1.9414, 2.3066", \
-                        "2.2556, 2.2633, 2.2794, 2.3112, 2.3741, 2.5158, 2.8809");
+                    values ("1.1948, 1.2023, 1.2187, 1.2518, 1.3192, 1.4747, 1.8786", \
+                        "1.1981, 1.2056, 1.2221, 1.2551, 1.3226, 1.4781, 1.8820", \
+                        "1.2091, 1.2166, 1.2331, 1.2662, 1.3337, 1.4891, 1.8931", \
+                        "1.2444, 1.2519, 1.2682, 1.3012, 1.3686, 1.5241, 1.9282", \
+                        "1.3420, 1.3495, 1.3658, 1.3987, 1.4660, 1.6212, 2.0249", \
+                        "1.5840, 1.5915, 1.6078, 1.6408, 1.7080, 1.8634, 2.2667", \
+                        "2.1573, 2.1648, 2.1812, 2.2142, 2.2819, 2.4376, 2.8408");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10612, 0.11730, 0.15453, 0.28781, 0.67706, 1.7207, 4.5079", \
-                        "0.10605, 0.11714, 0.15438, 0.28782, 0.67699, 1.7207, 4.5078", \
-                        "0.10599, 0.11710, 0.15424, 0.28777, 0.67708, 1.7207, 4.5079", \
-                        "0.10584, 0.11703, 0.15442, 0.28784, 0.67707, 1.7206, 4.5079", \
-                        "0.10518, 0.11662, 0.15409, 0.28782, 0.67700, 1.7206, 4.5079", \
-                        "0.10468, 0.11620, 0.15410, 0.28799, 0.67717, 1.7208, 4.5079", \
-                        "0.10387, 0.11564, 0.15409, 0.28803, 0.67727, 1.7208, 4.5079");
+                    values ("0.10695, 0.12044, 0.16520, 0.31069, 0.72041, 1.8159, 4.7420", \
+                        "0.10673, 0.12028, 0.16517, 0.31074, 0.72041, 1.8160, 4.7419", \
+                        "0.10661, 0.12044, 0.16504, 0.31070, 0.72028, 1.8160, 4.7420", \
+                        "0.10672, 0.12030, 0.16507, 0.31076, 0.72038, 1.8160, 4.7420", \
+                        "0.10621, 0.11976, 0.16487, 0.31084, 0.72034, 1.8161, 4.7420", \
+                        "0.10499, 0.11917, 0.16457, 0.31074, 0.72030, 1.8160, 4.7420", \
+                        "0.10431, 0.11865, 0.16443, 0.31086, 0.72067, 1.8162, 4.7421");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033451, 0.038110, 0.048807, 0.073720, 0.13530, 0.30525, 0.78111", \
-                        "0.033481, 0.038146, 0.048829, 0.073722, 0.13530, 0.30528, 0.78112", \
-                        "0.033475, 0.038126, 0.048874, 0.073703, 0.13531, 0.30529, 0.78116", \
-                        "0.033501, 0.038129, 0.048833, 0.073741, 0.13531, 0.30528, 0.78126", \
-                        "0.033495, 0.038145, 0.048889, 0.073721, 0.13532, 0.30528, 0.78125", \
-                        "0.033513, 0.038098, 0.048890, 0.073764, 0.13533, 0.30526, 0.78121", \
-                        "0.033445, 0.038161, 0.048852, 0.073773, 0.13534, 0.30528, 0.78124");
+                    values ("0.036758, 0.041592, 0.053225, 0.080926, 0.15146, 0.34606, 0.88629", \
+                        "0.036726, 0.041568, 0.053180, 0.080899, 0.15144, 0.34595, 0.88587", \
+                        "0.036675, 0.041588, 0.053224, 0.080991, 0.15147, 0.34609, 0.88575", \
+                        "0.036750, 0.041559, 0.053167, 0.081002, 0.15148, 0.34601, 0.88627", \
+                        "0.036678, 0.041573, 0.053236, 0.080956, 0.15151, 0.34599, 0.88599", \
+                        "0.036728, 0.041581, 0.053180, 0.081021, 0.15151, 0.34609, 0.88631", \
+                        "0.036779, 0.041579, 0.053186, 0.081025, 0.15152, 0.34607, 0.88584");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075268, 0.091044, 0.13224, 0.23985, 0.52473, 1.2838, 3.3102", \
-                        "0.079552, 0.095383, 0.13673, 0.24488, 0.53035, 1.2898, 3.3163", \
-                        "0.091694, 0.10721, 0.14827, 0.25656, 0.54272, 1.3028, 3.3296", \
-                        "0.11829, 0.13372, 0.17448, 0.28232, 0.56857, 1.3294, 3.3567", \
-                        "0.16845, 0.18787, 0.23365, 0.34177, 0.62770, 1.3888, 3.4169", \
-                        "0.25235, 0.28102, 0.34387, 0.47503, 0.76543, 1.5265, 3.5552", \
-                        "0.39419, 0.43784, 0.53334, 0.72015, 1.0750, 1.8460, 3.8752");
+                    values ("0.086552, 0.10310, 0.14624, 0.25876, 0.55666, 1.3503, 3.4689", \
+                        "0.090572, 0.10726, 0.15065, 0.26384, 0.56228, 1.3562, 3.4750", \
+                        "0.10236, 0.11873, 0.16197, 0.27550, 0.57464, 1.3692, 3.4882", \
+                        "0.12874, 0.14495, 0.18783, 0.30093, 0.60044, 1.3957, 3.5152", \
+                        "0.18091, 0.20048, 0.24697, 0.35987, 0.65911, 1.4549, 3.5753", \
+                        "0.26951, 0.29743, 0.36014, 0.49385, 0.79606, 1.5920, 3.7130", \
+                        "0.42025, 0.46225, 0.55604, 0.74339, 1.1066, 1.9101, 4.0317");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017244, 0.020356, 0.028206, 0.048106, 0.099870, 0.23700, 0.60250", \
-                        "0.022246, 0.025261, 0.033041, 0.052930, 0.10470, 0.24184, 0.60727", \
-                        "0.032312, 0.036155, 0.044629, 0.064322, 0.11607, 0.25319, 0.61860", \
-                        "0.045397, 0.051395, 0.064509, 0.090336, 0.14257, 0.27957, 0.64498", \
-                        "0.059065, 0.068407, 0.089162, 0.12971, 0.20195, 0.34082, 0.70583", \
-                        "0.064212, 0.078948, 0.11184, 0.17640, 0.29018, 0.47978, 0.84706", \
-                        "0.034373, 0.057711, 0.10987, 0.21286, 0.39411, 0.69248, 1.1733");
+                    values ("0.020376, 0.023832, 0.032557, 0.054689, 0.11225, 0.26468, 0.67044", \
+                        "0.025266, 0.028655, 0.037341, 0.059485, 0.11708, 0.26949, 0.67530", \
+                        "0.036196, 0.040096, 0.048848, 0.070831, 0.12844, 0.28086, 0.68659", \
+                        "0.051304, 0.057335, 0.070677, 0.097369, 0.15484, 0.30717, 0.71291", \
+                        "0.068367, 0.077697, 0.098604, 0.14019, 0.21539, 0.36804, 0.77342", \
+                        "0.078637, 0.093241, 0.12612, 0.19189, 0.30979, 0.50823, 0.91355", \
+                        "0.056384, 0.079275, 0.13116, 0.23546, 0.42238, 0.73347, 1.2389");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063706, 0.084388, 0.13934, 0.28603, 0.67695, 1.7206, 4.5077", \
-                        "0.063770, 0.084390, 0.13941, 0.28608, 0.67696, 1.7207, 4.5079", \
-                        "0.063746, 0.084440, 0.13946, 0.28599, 0.67699, 1.7207, 4.5078", \
-                        "0.066271, 0.085673, 0.13947, 0.28592, 0.67699, 1.7207, 4.5078", \
-                        "0.084788, 0.10282, 0.15016, 0.28774, 0.67702, 1.7208, 4.5078", \
-                        "0.12787, 0.14828, 0.19774, 0.32028, 0.68218, 1.7208, 4.5079", \
-                        "0.21008, 0.23613, 0.29752, 0.43441, 0.75860, 1.7288, 4.5079");
+                    values ("0.076613, 0.098316, 0.15605, 0.30996, 0.72031, 1.8159, 4.7420", \
+                        "0.076544, 0.098234, 0.15608, 0.31001, 0.72033, 1.8160, 4.7418", \
+                        "0.076559, 0.098299, 0.15616, 0.30992, 0.72027, 1.8160, 4.7420", \
+                        "0.078171, 0.098791, 0.15590, 0.31003, 0.72036, 1.8160, 4.7419", \
+                        "0.096752, 0.11471, 0.16531, 0.31116, 0.72036, 1.8159, 4.7419", \
+                        "0.14100, 0.16176, 0.21243, 0.34129, 0.72431, 1.8160, 4.7420", \
+                        "0.22712, 0.25323, 0.31484, 0.45544, 0.79665, 1.8222, 4.7420");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013504, 0.017151, 0.026667, 0.051818, 0.11910, 0.29911, 0.77991", \
-                        "0.013800, 0.017181, 0.026516, 0.051793, 0.11910, 0.29914, 0.77998", \
-                        "0.019391, 0.022097, 0.029393, 0.052217, 0.11907, 0.29912, 0.77998", \
-                        "0.031110, 0.035204, 0.044132, 0.062911, 0.12101, 0.29911, 0.77991", \
-                        "0.052044, 0.058280, 0.071777, 0.098255, 0.14825, 0.30293, 0.77989", \
-                        "0.089018, 0.099433, 0.12064, 0.16100, 0.23174, 0.36244, 0.78507", \
-                        "0.15595, 0.17227, 0.20710, 0.27056, 0.37893, 0.56095, 0.90628");
+                    values ("0.017313, 0.021467, 0.032342, 0.061203, 0.13821, 0.34369, 0.89089", \
+                        "0.017295, 0.021244, 0.032204, 0.061209, 0.13832, 0.34366, 0.89105", \
+                        "0.022457, 0.025456, 0.034371, 0.061343, 0.13831, 0.34376, 0.89059", \
+                        "0.035543, 0.039640, 0.048964, 0.070566, 0.13943, 0.34361, 0.89093", \
+                        "0.058909, 0.064937, 0.078664, 0.10644, 0.16340, 0.34585, 0.89095", \
+                        "0.099934, 0.10997, 0.13098, 0.17196, 0.24780, 0.39845, 0.89307", \
+                        "0.17286, 0.18901, 0.22290, 0.28728, 0.40031, 0.59603, 1.0002");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010366, 0.011786, 0.015507, 0.025260, 0.051090, 0.11985, 0.30182", \
-                        "0.010191, 0.011590, 0.015340, 0.025145, 0.051033, 0.11983, 0.30189", \
-                        "0.010043, 0.011443, 0.015182, 0.024971, 0.050915, 0.11978, 0.30176", \
-                        "0.0099498, 0.011343, 0.015017, 0.024786, 0.050750, 0.11968, 0.30179", \
-                        "0.0098920, 0.011265, 0.014927, 0.024650, 0.050559, 0.11952, 0.30176", \
-                        "0.0099061, 0.011269, 0.014901, 0.024583, 0.050438, 0.11935, 0.30176", \
-                        "0.010543, 0.011821, 0.015321, 0.024848, 0.050536, 0.11931, 0.30190");
+                    values ("0.011654, 0.013074, 0.016784, 0.026514, 0.052328, 0.12102, 0.30198", \
+                        "0.011466, 0.012890, 0.016627, 0.026415, 0.052280, 0.12101, 0.30198", \
+                        "0.011311, 0.012716, 0.016436, 0.026253, 0.052184, 0.12097, 0.30197", \
+                        "0.011208, 0.012597, 0.016278, 0.026062, 0.052026, 0.12088, 0.30198", \
+                        "0.011138, 0.012514, 0.016173, 0.025907, 0.051833, 0.12074, 0.30200", \
+                        "0.011138, 0.012501, 0.016137, 0.025825, 0.051690, 0.12057, 0.30208", \
+                        "0.011758, 0.013043, 0.016538, 0.026069, 0.051770, 0.12053, 0.30237");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00056748, -0.00077514, -0.0043787, -0.014032, -0.039782, -0.10854, -0.29222", \
-                        "0.00045603, -0.00087594, -0.0044747, -0.014102, -0.039847, -0.10860, -0.29229", \
-                        "0.00030880, -0.0010165, -0.0045872, -0.014180, -0.039901, -0.10866, -0.29228", \
-                        "0.00015163, -0.0011708, -0.0047129, -0.014271, -0.039953, -0.10869, -0.29237", \
-                        "0.000080500, -0.0012521, -0.0048163, -0.014368, -0.040021, -0.10873, -0.29237", \
-                        "0.00035564, -0.0010204, -0.0046663, -0.014320, -0.040025, -0.10874, -0.29238", \
-                        "0.0015181, 0.000071796, -0.0037270, -0.013648, -0.039655, -0.10856, -0.29229");
+                    values ("0.00054443, -0.00080354, -0.0044093, -0.014048, -0.039798, -0.10857, -0.29225", \
+                        "0.00043717, -0.00090262, -0.0044960, -0.014123, -0.039866, -0.10864, -0.29231", \
+                        "0.00029409, -0.0010324, -0.0046017, -0.014201, -0.039924, -0.10869, -0.29235", \
+                        "0.00013657, -0.0011852, -0.0047326, -0.014294, -0.039981, -0.10872, -0.29238", \
+                        "0.000050954, -0.0012819, -0.0048407, -0.014392, -0.040041, -0.10875, -0.29240", \
+                        "0.00029672, -0.0010769, -0.0047140, -0.014358, -0.040056, -0.10876, -0.29240", \
+                        "0.0013976, -0.000041393, -0.0038272, -0.013727, -0.039710, -0.10860, -0.29232");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.075268, 0.091044, 0.13224, 0.23985, 0.52473, 1.2838, 3.3102", \
-                        "0.079552, 0.095383, 0.13673, 0.24488, 0.53035, 1.2898, 3.3163", \
-                        "0.091694, 0.10721, 0.14827, 0.25656, 0.54272, 1.3028, 3.3296", \
-                        "0.11829, 0.13372, 0.17448, 0.28232, 0.56857, 1.3294, 3.3567", \
-                        "0.16845, 0.18787, 0.23365, 0.34177, 0.62770, 1.3888, 3.4169", \
-                        "0.25235, 0.28102, 0.34387, 0.47503, 0.76543, 1.5265, 3.5552", \
-                        "0.39419, 0.43784, 0.53334, 0.72015, 1.0750, 1.8460, 3.8752");
+                    values ("0.086552, 0.10310, 0.14624, 0.25876, 0.55666, 1.3503, 3.4689", \
+                        "0.090572, 0.10726, 0.15065, 0.26384, 0.56228, 1.3562, 3.4750", \
+                        "0.10236, 0.11873, 0.16197, 0.27550, 0.57464, 1.3692, 3.4882", \
+                        "0.12874, 0.14495, 0.18783, 0.30093, 0.60044, 1.3957, 3.5152", \
+                        "0.18091, 0.20048, 0.24697, 0.35987, 0.65911, 1.4549, 3.5753", \
+                        "0.26951, 0.29743, 0.36014, 0.49385, 0.79606, 1.5920, 3.7130", \
+                        "0.42025, 0.46225, 0.55604, 0.74339, 1.1066, 1.9101, 4.0317");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017244, 0.020356, 0.028206, 0.048106, 0.099870, 0.23700, 0.60250", \
-                        "0.022246, 0.025261, 0.033041, 0.052930, 0.10470, 0.24184, 0.60727", \
-                        "0.032312, 0.036155, 0.044629, 0.064322, 0.11607, 0.25319, 0.61860", \
-                        "0.045397, 0.051395, 0.064509, 0.090336, 0.14257, 0.27957, 0.64498", \
-                        "0.059065, 0.068407, 0.089162, 0.12971, 0.20195, 0.34082, 0.70583", \
-                        "0.064212, 0.078948, 0.11184, 0.17640, 0.29018, 0.47978, 0.84706", \
-                        "0.034373, 0.057711, 0.10987, 0.21286, 0.39411, 0.69248, 1.1733");
+                    values ("0.020376, 0.023832, 0.032557, 0.054689, 0.11225, 0.26468, 0.67044", \
+                        "0.025266, 0.028655, 0.037341, 0.059485, 0.11708, 0.26949, 0.67530", \
+                        "0.036196, 0.040096, 0.048848, 0.070831, 0.12844, 0.28086, 0.68659", \
+                        "0.051304, 0.057335, 0.070677, 0.097369, 0.15484, 0.30717, 0.71291", \
+                        "0.068367, 0.077697, 0.098604, 0.14019, 0.21539, 0.36804, 0.77342", \
+                        "0.078637, 0.093241, 0.12612, 0.19189, 0.30979, 0.50823, 0.91355", \
+                        "0.056384, 0.079275, 0.13116, 0.23546, 0.42238, 0.73347, 1.2389");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063706, 0.084388, 0.13934, 0.28603, 0.67695, 1.7206, 4.5077", \
-                        "0.063770, 0.084390, 0.13941, 0.28608, 0.67696, 1.7207, 4.5079", \
-                        "0.063746, 0.084440, 0.13946, 0.28599, 0.67699, 1.7207, 4.5078", \
-                        "0.066271, 0.085673, 0.13947, 0.28592, 0.67699, 1.7207, 4.5078", \
-                        "0.084788, 0.10282, 0.15016, 0.28774, 0.67702, 1.7208, 4.5078", \
-                        "0.12787, 0.14828, 0.19774, 0.32028, 0.68218, 1.7208, 4.5079", \
-                        "0.21008, 0.23613, 0.29752, 0.43441, 0.75860, 1.7288, 4.5079");
+                    values ("0.076613, 0.098316, 0.15605, 0.30996, 0.72031, 1.8159, 4.7420", \
+                        "0.076544, 0.098234, 0.15608, 0.31001, 0.72033, 1.8160, 4.7418", \
+                        "0.076559, 0.098299, 0.15616, 0.30992, 0.72027, 1.8160, 4.7420", \
+                        "0.078171, 0.098791, 0.15590, 0.31003, 0.72036, 1.8160, 4.7419", \
+                        "0.096752, 0.11471, 0.16531, 0.31116, 0.72036, 1.8159, 4.7419", \
+                        "0.14100, 0.16176, 0.21243, 0.34129, 0.72431, 1.8160, 4.7420", \
+                        "0.22712, 0.25323, 0.31484, 0.45544, 0.79665, 1.8222, 4.7420");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013504, 0.017151, 0.026667, 0.051818, 0.11910, 0.29911, 0.77991", \
-                        "0.013800, 0.017181, 0.026516, 0.051793, 0.11910, 0.29914, 0.77998", \
-                        "0.019391, 0.022097, 0.029393, 0.052217, 0.11907, 0.29912, 0.77998", \
-                        "0.031110, 0.035204, 0.044132, 0.062911, 0.12101, 0.29911, 0.77991", \
-                        "0.052044, 0.058280, 0.071777, 0.098255, 0.14825, 0.30293, 0.77989", \
-                        "0.089018, 0.099433, 0.12064, 0.16100, 0.23174, 0.36244, 0.78507", \
-                        "0.15595, 0.17227, 0.20710, 0.27056, 0.37893, 0.56095, 0.90628");
+                    values ("0.017313, 0.021467, 0.032342, 0.061203, 0.13821, 0.34369, 0.89089", \
+                        "0.017295, 0.021244, 0.032204, 0.061209, 0.13832, 0.34366, 0.89105", \
+                        "0.022457, 0.025456, 0.034371, 0.061343, 0.13831, 0.34376, 0.89059", \
+                        "0.035543, 0.039640, 0.048964, 0.070566, 0.13943, 0.34361, 0.89093", \
+                        "0.058909, 0.064937, 0.078664, 0.10644, 0.16340, 0.34585, 0.89095", \
+                        "0.099934, 0.10997, 0.13098, 0.17196, 0.24780, 0.39845, 0.89307", \
+                        "0.17286, 0.18901, 0.22290, 0.28728, 0.40031, 0.59603, 1.0002");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v20") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0044831;
-            rise_capacitance : 0.0044852;
-            fall_capacitance : 0.0044809;
+            capacitance : 0.0045234;
+            rise_capacitance : 0.0045235;
+            fall_capacitance : 0.0045232;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v20") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021686;
-            rise_capacitance : 0.0021631;
-            fall_capacitance : 0.0021740;
+            capacitance : 0.0022817;
+            rise_capacitance : 0.0022773;
+            fall_capacitance : 0.0022862;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.057890;
+            max_capacitance : 0.053316;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11531, 0.13193, 0.17426, 0.28388, 0.57047, 1.3306, 3.3573", \
-                        "0.12227, 0.13888, 0.18120, 0.29077, 0.57743, 1.3376, 3.3643", \
-                        "0.13890, 0.15552, 0.19769, 0.30714, 0.59385, 1.3541, 3.3809", \
-                        "0.17927, 0.19564, 0.23749, 0.34658, 0.63341, 1.3941, 3.4213", \
-                        "0.27582, 0.29198, 0.33338, 0.44196, 0.72871, 1.4901, 3.5179", \
-                        "0.49060, 0.50670, 0.54746, 0.65506, 0.94109, 1.7025, 3.7310", \
-                        "0.95484, 0.97205, 1.0127, 1.1190, 1.4037, 2.1642, 4.1929");
+                    values ("0.12723, 0.14417, 0.18797, 0.30215, 0.60125, 1.3956, 3.5144", \
+                        "0.13431, 0.15126, 0.19507, 0.30928, 0.60844, 1.4028, 3.5216", \
+                        "0.15100, 0.16792, 0.21161, 0.32583, 0.62513, 1.4195, 3.5384", \
+                        "0.19101, 0.20778, 0.25117, 0.36515, 0.66474, 1.4596, 3.5787", \
+                        "0.28728, 0.30382, 0.34684, 0.46043, 0.76013, 1.5557, 3.6754", \
+                        "0.49999, 0.51645, 0.55894, 0.67167, 0.97085, 1.7666, 3.8871", \
+                        "0.95106, 0.96797, 1.0101, 1.1219, 1.4200, 2.2151, 4.3358");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.44558, 0.45320, 0.46929, 0.50075, 0.56334, 0.70505, 1.0708", \
-                        "0.44991, 0.45747, 0.47358, 0.50505, 0.56766, 0.70939, 1.0751", \
-                        "0.46372, 0.47130, 0.48740, 0.51886, 0.58147, 0.72321, 1.0888", \
-                        "0.50261, 0.51017, 0.52619, 0.55762, 0.62022, 0.76200, 1.1277", \
-                        "0.59993, 0.60745, 0.62349, 0.65484, 0.71734, 0.85902, 1.2248", \
-                        "0.83049, 0.83801, 0.85408, 0.88543, 0.94797, 1.0897, 1.4552", \
-                        "1.3525, 1.3601, 1.3761, 1.4075, 1.4701, 1.6118, 1.9770");
+                    values ("0.43608, 0.44353, 0.45984, 0.49268, 0.55998, 0.71563, 1.1196", \
+                        "0.44052, 0.44799, 0.46429, 0.49714, 0.56446, 0.72006, 1.1241", \
+                        "0.45442, 0.46193, 0.47819, 0.51104, 0.57835, 0.73398, 1.1380", \
+                        "0.49310, 0.50055, 0.51683, 0.54963, 0.61693, 0.77257, 1.1766", \
+                        "0.58992, 0.59737, 0.61360, 0.64633, 0.71354, 0.86918, 1.2732", \
+                        "0.81954, 0.82700, 0.84322, 0.87598, 0.94323, 1.0987, 1.5025", \
+                        "1.3330, 1.3404, 1.3566, 1.3894, 1.4567, 1.6123, 2.0160");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067124, 0.086962, 0.14071, 0.28611, 0.67658, 1.7202, 4.5074", \
-                        "0.067120, 0.086918, 0.14076, 0.28613, 0.67657, 1.7202, 4.5073", \
-                        "0.067136, 0.086971, 0.14075, 0.28613, 0.67644, 1.7202, 4.5074", \
-                        "0.067054, 0.087004, 0.14079, 0.28600, 0.67659, 1.7202, 4.5074", \
-                        "0.067628, 0.087241, 0.14071, 0.28620, 0.67653, 1.7202, 4.5074", \
-                        "0.073899, 0.091152, 0.14200, 0.28640, 0.67669, 1.7204, 4.5075", \
-                        "0.087337, 0.10137, 0.14611, 0.28687, 0.67686, 1.7202, 4.5075");
+                    values ("0.078789, 0.099669, 0.15654, 0.30995, 0.72001, 1.8157, 4.7417", \
+                        "0.078808, 0.099731, 0.15652, 0.30989, 0.72005, 1.8157, 4.7416", \
+                        "0.078662, 0.099617, 0.15639, 0.30982, 0.72008, 1.8156, 4.7417", \
+                        "0.078784, 0.099748, 0.15660, 0.30989, 0.72009, 1.8157, 4.7416", \
+                        "0.079122, 0.099993, 0.15659, 0.31000, 0.72001, 1.8157, 4.7417", \
+                        "0.083182, 0.10262, 0.15764, 0.31006, 0.72016, 1.8158, 4.7417", \
+                        "0.093799, 0.10995, 0.16027, 0.31084, 0.72051, 1.8156, 4.7418");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033026, 0.037627, 0.048366, 0.073351, 0.13519, 0.30524, 0.78124", \
-                        "0.033020, 0.037633, 0.048381, 0.073349, 0.13519, 0.30525, 0.78124", \
-                        "0.032994, 0.037644, 0.048370, 0.073366, 0.13517, 0.30527, 0.78109", \
-                        "0.033048, 0.037698, 0.048418, 0.073350, 0.13518, 0.30528, 0.78118", \
-                        "0.033057, 0.037704, 0.048365, 0.073374, 0.13519, 0.30523, 0.78123", \
-                        "0.033030, 0.037680, 0.048376, 0.073434, 0.13523, 0.30528, 0.78117", \
-                        "0.033038, 0.037686, 0.048393, 0.073448, 0.13521, 0.30522, 0.78110");
+                    values ("0.036507, 0.041350, 0.052946, 0.080770, 0.15142, 0.34607, 0.88595", \
+                        "0.036506, 0.041378, 0.052909, 0.080831, 0.15141, 0.34610, 0.88589", \
+                        "0.036484, 0.041382, 0.052938, 0.080798, 0.15142, 0.34609, 0.88586", \
+                        "0.036474, 0.041369, 0.052975, 0.080798, 0.15140, 0.34608, 0.88580", \
+                        "0.036485, 0.041314, 0.052980, 0.080818, 0.15148, 0.34600, 0.88594", \
+                        "0.036490, 0.041357, 0.052966, 0.080826, 0.15146, 0.34599, 0.88631", \
+                        "0.036493, 0.041388, 0.052936, 0.080875, 0.15148, 0.34591, 0.88589");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029241, 0.030680, 0.034465, 0.044369, 0.070371, 0.13923, 0.32119", \
-                        "0.029184, 0.030617, 0.034411, 0.044314, 0.070312, 0.13917, 0.32113", \
-                        "0.029267, 0.030705, 0.034484, 0.044357, 0.070383, 0.13926, 0.32123", \
-                        "0.030062, 0.031480, 0.035220, 0.045073, 0.071090, 0.14000, 0.32204", \
-                        "0.033768, 0.035149, 0.038856, 0.048660, 0.074676, 0.14367, 0.32579", \
-                        "0.043549, 0.044887, 0.048499, 0.058216, 0.084176, 0.15319, 0.33549", \
-                        "0.064628, 0.065923, 0.069463, 0.079059, 0.10488, 0.17383, 0.35637");
+                    values ("0.026731, 0.028153, 0.031918, 0.041768, 0.067692, 0.13644, 0.31736", \
+                        "0.026670, 0.028097, 0.031859, 0.041716, 0.067644, 0.13639, 0.31731", \
+                        "0.026747, 0.028170, 0.031926, 0.041780, 0.067723, 0.13648, 0.31742", \
+                        "0.027490, 0.028898, 0.032622, 0.042456, 0.068418, 0.13722, 0.31820", \
+                        "0.030833, 0.032214, 0.035901, 0.045697, 0.071685, 0.14057, 0.32164", \
+                        "0.039454, 0.040804, 0.044438, 0.054162, 0.080107, 0.14905, 0.33032", \
+                        "0.057289, 0.058619, 0.062208, 0.071839, 0.097682, 0.16658, 0.34821");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042372, 0.041151, 0.037807, 0.028538, 0.0030241, -0.065693, -0.24938", \
-                        "0.041830, 0.040604, 0.037272, 0.027984, 0.0024701, -0.066253, -0.24997", \
-                        "0.041124, 0.039913, 0.036572, 0.027284, 0.0017724, -0.066950, -0.25063", \
-                        "0.040523, 0.039298, 0.035953, 0.026639, 0.0011192, -0.067589, -0.25128", \
-                        "0.040063, 0.038841, 0.035494, 0.026182, 0.00064790, -0.068072, -0.25175", \
-                        "0.039751, 0.038508, 0.035157, 0.025845, 0.00031561, -0.068390, -0.25207", \
-                        "0.042211, 0.040979, 0.037623, 0.028299, 0.0027841, -0.065907, -0.24957");
+                    values ("0.038007, 0.036760, 0.033375, 0.024025, -0.0015453, -0.070280, -0.25398", \
+                        "0.037531, 0.036287, 0.032900, 0.023546, -0.0020217, -0.070754, -0.25444", \
+                        "0.036911, 0.035668, 0.032276, 0.022922, -0.0026510, -0.071379, -0.25506", \
+                        "0.036335, 0.035080, 0.031688, 0.022313, -0.0032558, -0.071981, -0.25566", \
+                        "0.035894, 0.034638, 0.031240, 0.021861, -0.0037088, -0.072431, -0.25611", \
+                        "0.035605, 0.034352, 0.030951, 0.021565, -0.0040063, -0.072722, -0.25641", \
+                        "0.037934, 0.036688, 0.033274, 0.023897, -0.0016708, -0.070372, -0.25406");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11531, 0.13193, 0.17426, 0.28388, 0.57047, 1.3306, 3.3573", \
-                        "0.12227, 0.13888, 0.18120, 0.29077, 0.57743, 1.3376, 3.3643", \
-                        "0.13890, 0.15552, 0.19769, 0.30714, 0.59385, 1.3541, 3.3809", \
-                        "0.17927, 0.19564, 0.23749, 0.34658, 0.63341, 1.3941, 3.4213", \
-                        "0.27582, 0.29198, 0.33338, 0.44196, 0.72871, 1.4901, 3.5179", \
-                        "0.49060, 0.50670, 0.54746, 0.65506, 0.94109, 1.7025, 3.7310", \
-                        "0.95484, 0.97205, 1.0127, 1.1190, 1.4037, 2.1642, 4.1929");
+                    values ("0.12723, 0.14417, 0.18797, 0.30215, 0.60125, 1.3956, 3.5144", \
+                        "0.13431, 0.15126, 0.19507, 0.30928, 0.60844, 1.4028, 3.5216", \
+                        "0.15100, 0.16792, 0.21161, 0.32583, 0.62513, 1.4195, 3.5384", \
+                        "0.19101, 0.20778, 0.25117, 0.36515, 0.66474, 1.4596, 3.5787", \
+                        "0.28728, 0.30382, 0.34684, 0.46043, 0.76013, 1.5557, 3.6754", \
+                        "0.49999, 0.51645, 0.55894, 0.67167, 0.97085, 1.7666, 3.8871", \
+                        "0.95106, 0.96797, 1.0101, 1.1219, 1.4200, 2.2151, 4.3358");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.44558, 0.45320, 0.46929, 0.50075, 0.56334, 0.70505, 1.0708", \
-                        "0.44991, 0.45747, 0.47358, 0.50505, 0.56766, 0.70939, 1.0751", \
-                        "0.46372, 0.47130, 0.48740, 0.51886, 0.58147, 0.72321, 1.0888", \
-                        "0.50261, 0.51017, 0.52619, 0.55762, 0.62022, 0.76200, 1.1277", \
-                        "0.59993, 0.60745, 0.62349, 0.65484, 0.71734, 0.85902, 1.2248", \
-                        "0.83049, 0.83801, 0.85408, 0.88543, 0.94797, 1.0897, 1.4552", \
-                        "1.3525, 1.3601, 1.3761, 1.4075, 1.4701, 1.6118, 1.9770");
+                    values ("0.43608, 0.44353, 0.45984, 0.49268, 0.55998, 0.71563, 1.1196", \
+                        "0.44052, 0.44799, 0.46429, 0.49714, 0.56446, 0.72006, 1.1241", \
+                        "0.45442, 0.46193, 0.47819, 0.51104, 0.57835, 0.73398, 1.1380", \
+                        "0.49310, 0.50055, 0.51683, 0.54963, 0.61693, 0.77257, 1.1766", \
+                        "0.58992, 0.59737, 0.61360, 0.64633, 0.71354, 0.86918, 1.2732", \
+                        "0.81954, 0.82700, 0.84322, 0.87598, 0.94323, 1.0987, 1.5025", \
+                        "1.3330, 1.3404, 1.3566, 1.3894, 1.4567, 1.6123, 2.0160");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067124, 0.086962, 0.14071, 0.28611, 0.67658, 1.7202, 4.5074", \
-                        "0.067120, 0.086918, 0.14076, 0.28613, 0.67657, 1.7202, 4.5073", \
-                        "0.067136, 0.086971, 0.14075, 0.28613, 0.67644, 1.7202, 4.5074", \
-                        "0.067054, 0.087004, 0.14079, 0.28600, 0.67659, 1.7202, 4.5074", \
-                        "0.067628, 0.087241, 0.14071, 0.28620, 0.67653, 1.7202, 4.5074", \
-                        "0.073899, 0.091152, 0.14200, 0.28640, 0.67669, 1.7204, 4.5075", \
-                        "0.087337, 0.10137, 0.14611, 0.28687, 0.67686, 1.7202, 4.5075");
+                    values ("0.078789, 0.099669, 0.15654, 0.30995, 0.72001, 1.8157, 4.7417", \
+                        "0.078808, 0.099731, 0.15652, 0.30989, 0.72005, 1.8157, 4.7416", \
+                        "0.078662, 0.099617, 0.15639, 0.30982, 0.72008, 1.8156, 4.7417", \
+                        "0.078784, 0.099748, 0.15660, 0.30989, 0.72009, 1.8157, 4.7416", \
+                        "0.079122, 0.099993, 0.15659, 0.31000, 0.72001, 1.8157, 4.7417", \
+                        "0.083182, 0.10262, 0.15764, 0.31006, 0.72016, 1.8158, 4.7417", \
+                        "0.093799, 0.10995, 0.16027, 0.31084, 0.72051, 1.8156, 4.7418");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033026, 0.037627, 0.048366, 0.073351, 0.13519, 0.30524, 0.78124", \
-                        "0.033020, 0.037633, 0.048381, 0.073349, 0.13519, 0.30525, 0.78124", \
-                        "0.032994, 0.037644, 0.048370, 0.073366, 0.13517, 0.30527, 0.78109", \
-                        "0.033048, 0.037698, 0.048418, 0.073350, 0.13518, 0.30528, 0.78118", \
-                        "0.033057, 0.037704, 0.048365, 0.073374, 0.13519, 0.30523, 0.78123", \
-                        "0.033030, 0.037680, 0.048376, 0.073434, 0.13523, 0.30528, 0.78117", \
-                        "0.033038, 0.037686, 0.048393, 0.073448, 0.13521, 0.30522, 0.78110");
+                    values ("0.036507, 0.041350, 0.052946, 0.080770, 0.15142, 0.34607, 0.88595", \
+                        "0.036506, 0.041378, 0.052909, 0.080831, 0.15141, 0.34610, 0.88589", \
+                        "0.036484, 0.041382, 0.052938, 0.080798, 0.15142, 0.34609, 0.88586", \
+                        "0.036474, 0.041369, 0.052975, 0.080798, 0.15140, 0.34608, 0.88580", \
+                        "0.036485, 0.041314, 0.052980, 0.080818, 0.15148, 0.34600, 0.88594", \
+                        "0.036490, 0.041357, 0.052966, 0.080826, 0.15146, 0.34599, 0.88631", \
+                        "0.036493, 0.041388, 0.052936, 0.080875, 0.15148, 0.34591, 0.88589");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074654, 0.090402, 0.13152, 0.23910, 0.52399, 1.2831, 3.3094", \
-                        "0.078956, 0.094746, 0.13603, 0.24417, 0.52962, 1.2891, 3.3155", \
-                        "0.091101, 0.10665, 0.14763, 0.25590, 0.54202, 1.3021, 3.3289", \
-                        "0.11793, 0.13332, 0.17403, 0.28181, 0.56803, 1.3288, 3.3562", \
-                        "0.16825, 0.18762, 0.23335, 0.34139, 0.62726, 1.3883, 3.4165", \
-                        "0.25231, 0.28086, 0.34369, 0.47478, 0.76506, 1.5261, 3.5548", \
-                        "0.39410, 0.43774, 0.53323, 0.72001, 1.0747, 1.8457, 3.8748");
+                    values ("0.085853, 0.10241, 0.14549, 0.25807, 0.55593, 1.3496, 3.4682", \
+                        "0.089919, 0.10658, 0.14991, 0.26315, 0.56154, 1.3555, 3.4743", \
+                        "0.10177, 0.11813, 0.16129, 0.27484, 0.57400, 1.3685, 3.4875", \
+                        "0.12832, 0.14452, 0.18730, 0.30044, 0.59995, 1.3952, 3.5148", \
+                        "0.18068, 0.20022, 0.24668, 0.35955, 0.65874, 1.4546, 3.5749", \
+                        "0.26937, 0.29730, 0.35998, 0.49363, 0.79576, 1.5917, 3.7127", \
+                        "0.42017, 0.46216, 0.55597, 0.74326, 1.1064, 1.9099, 4.0315");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017273, 0.020386, 0.028237, 0.048129, 0.099887, 0.23701, 0.60250", \
-                        "0.022278, 0.025293, 0.033071, 0.052954, 0.10471, 0.24183, 0.60730", \
-                        "0.032371, 0.036196, 0.044657, 0.064344, 0.11608, 0.25319, 0.61866", \
-                        "0.045450, 0.051436, 0.064544, 0.090351, 0.14259, 0.27958, 0.64496", \
-                        "0.059114, 0.068442, 0.089179, 0.12973, 0.20197, 0.34083, 0.70584", \
-                        "0.064229, 0.078963, 0.11186, 0.17641, 0.29018, 0.47979, 0.84706", \
-                        "0.034365, 0.057690, 0.10987, 0.21285, 0.39411, 0.69248, 1.1733");
+                    values ("0.020406, 0.023863, 0.032583, 0.054701, 0.11224, 0.26468, 0.67042", \
+                        "0.025296, 0.028686, 0.037367, 0.059496, 0.11707, 0.26949, 0.67530", \
+                        "0.036209, 0.040133, 0.048867, 0.070840, 0.12843, 0.28085, 0.68657", \
+                        "0.051329, 0.057337, 0.070690, 0.097373, 0.15484, 0.30716, 0.71291", \
+                        "0.068389, 0.077658, 0.098590, 0.14018, 0.21538, 0.36802, 0.77342", \
+                        "0.078604, 0.093221, 0.12610, 0.19188, 0.30978, 0.50823, 0.91355", \
+                        "0.056319, 0.079234, 0.13113, 0.23545, 0.42238, 0.73347, 1.2389");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063345, 0.083989, 0.13902, 0.28567, 0.67642, 1.7203, 4.5072", \
-                        "0.063373, 0.083941, 0.13890, 0.28554, 0.67647, 1.7202, 4.5074", \
-                        "0.063388, 0.084034, 0.13908, 0.28563, 0.67656, 1.7203, 4.5074", \
-                        "0.065959, 0.085398, 0.13900, 0.28564, 0.67653, 1.7203, 4.5074", \
-                        "0.084759, 0.10253, 0.14979, 0.28737, 0.67645, 1.7203, 4.5074", \
-                        "0.12771, 0.14824, 0.19757, 0.31991, 0.68169, 1.7203, 4.5073", \
-                        "0.21022, 0.23620, 0.29745, 0.43421, 0.75824, 1.7284, 4.5074");
+                    values ("0.076275, 0.097989, 0.15587, 0.30974, 0.72004, 1.8157, 4.7417", \
+                        "0.076230, 0.097836, 0.15588, 0.30972, 0.72001, 1.8157, 4.7416", \
+                        "0.076217, 0.097962, 0.15587, 0.30974, 0.72006, 1.8157, 4.7416", \
+                        "0.077910, 0.098505, 0.15577, 0.30955, 0.71997, 1.8156, 4.7416", \
+                        "0.096734, 0.11440, 0.16507, 0.31088, 0.71995, 1.8157, 4.7416", \
+                        "0.14115, 0.16171, 0.21221, 0.34107, 0.72395, 1.8156, 4.7416", \
+                        "0.22721, 0.25328, 0.31498, 0.45527, 0.79635, 1.8219, 4.7417");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013525, 0.017152, 0.026655, 0.051775, 0.11906, 0.29906, 0.77990", \
-                        "0.013794, 0.017153, 0.026487, 0.051758, 0.11903, 0.29903, 0.77986", \
-                        "0.019335, 0.022034, 0.029341, 0.052170, 0.11904, 0.29908, 0.77986", \
-                        "0.030985, 0.035078, 0.044038, 0.062808, 0.12095, 0.29909, 0.77984", \
-                        "0.051868, 0.058099, 0.071650, 0.098168, 0.14824, 0.30292, 0.77978", \
-                        "0.088755, 0.099212, 0.12048, 0.16091, 0.23168, 0.36242, 0.78506", \
-                        "0.15564, 0.17204, 0.20692, 0.27045, 0.37888, 0.56093, 0.90624");
+                    values ("0.017319, 0.021451, 0.032297, 0.061108, 0.13816, 0.34370, 0.89071", \
+                        "0.017272, 0.021212, 0.032153, 0.061141, 0.13820, 0.34368, 0.89105", \
+                        "0.022419, 0.025374, 0.034310, 0.061268, 0.13829, 0.34374, 0.89043", \
+                        "0.035401, 0.039506, 0.048881, 0.070459, 0.13945, 0.34360, 0.89096", \
+                        "0.058689, 0.064827, 0.078545, 0.10636, 0.16334, 0.34576, 0.89060", \
+                        "0.099701, 0.10978, 0.13085, 0.17188, 0.24776, 0.39843, 0.89306", \
+                        "0.17264, 0.18883, 0.22276, 0.28720, 0.40028, 0.59602, 1.0002");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010340, 0.011760, 0.015484, 0.025234, 0.051069, 0.11981, 0.30179", \
-                        "0.010166, 0.011566, 0.015327, 0.025119, 0.051007, 0.11980, 0.30179", \
-                        "0.010018, 0.011418, 0.015116, 0.024945, 0.050906, 0.11975, 0.30178", \
-                        "0.0099297, 0.011310, 0.014991, 0.024746, 0.050731, 0.11964, 0.30174", \
-                        "0.0098652, 0.011239, 0.014896, 0.024624, 0.050537, 0.11949, 0.30174", \
-                        "0.0098828, 0.011243, 0.014874, 0.024556, 0.050412, 0.11932, 0.30174", \
-                        "0.010517, 0.011795, 0.015295, 0.024821, 0.050509, 0.11929, 0.30188");
+                    values ("0.011628, 0.013050, 0.016758, 0.026489, 0.052303, 0.12100, 0.30195", \
+                        "0.011441, 0.012865, 0.016602, 0.026390, 0.052254, 0.12098, 0.30195", \
+                        "0.011286, 0.012691, 0.016410, 0.026227, 0.052159, 0.12094, 0.30195", \
+                        "0.011183, 0.012571, 0.016253, 0.026035, 0.052000, 0.12086, 0.30196", \
+                        "0.011112, 0.012488, 0.016147, 0.025882, 0.051807, 0.12072, 0.30198", \
+                        "0.011111, 0.012475, 0.016112, 0.025799, 0.051664, 0.12055, 0.30206", \
+                        "0.011733, 0.013018, 0.016513, 0.026042, 0.051744, 0.12051, 0.30235");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00059466, -0.00074799, -0.0043511, -0.014004, -0.039746, -0.10850, -0.29217", \
-                        "0.00048352, -0.00084812, -0.0044469, -0.014075, -0.039819, -0.10861, -0.29227", \
-                        "0.00033863, -0.00098757, -0.0045523, -0.014159, -0.039874, -0.10863, -0.29236", \
-                        "0.00017996, -0.0011426, -0.0046856, -0.014244, -0.039934, -0.10866, -0.29233", \
-                        "0.00010655, -0.0012260, -0.0047897, -0.014342, -0.039994, -0.10870, -0.29234", \
-                        "0.00038084, -0.00099560, -0.0046402, -0.014294, -0.039998, -0.10871, -0.29235", \
-                        "0.0015418, 0.000095786, -0.0037025, -0.013622, -0.039629, -0.10853, -0.29226");
+                    values ("0.00057037, -0.00077757, -0.0043834, -0.014022, -0.039772, -0.10855, -0.29222", \
+                        "0.00046410, -0.00087595, -0.0044696, -0.014097, -0.039840, -0.10861, -0.29228", \
+                        "0.00032161, -0.0010055, -0.0045751, -0.014175, -0.039898, -0.10866, -0.29233", \
+                        "0.00016272, -0.0011590, -0.0047065, -0.014268, -0.039955, -0.10870, -0.29236", \
+                        "0.000075919, -0.0012566, -0.0048154, -0.014367, -0.040015, -0.10873, -0.29237", \
+                        "0.00032085, -0.0010524, -0.0046893, -0.014333, -0.040031, -0.10874, -0.29238", \
+                        "0.0014211, -0.000017456, -0.0038029, -0.013702, -0.039685, -0.10857, -0.29230");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074654, 0.090402, 0.13152, 0.23910, 0.52399, 1.2831, 3.3094", \
-                        "0.078956, 0.094746, 0.13603, 0.24417, 0.52962, 1.2891, 3.3155", \
-                        "0.091101, 0.10665, 0.14763, 0.25590, 0.54202, 1.3021, 3.3289", \
-                        "0.11793, 0.13332, 0.17403, 0.28181, 0.56803, 1.3288, 3.3562", \
-                        "0.16825, 0.18762, 0.23335, 0.34139, 0.62726, 1.3883, 3.4165", \
-                        "0.25231, 0.28086, 0.34369, 0.47478, 0.76506, 1.5261, 3.5548", \
-                        "0.39410, 0.43774, 0.53323, 0.72001, 1.0747, 1.8457, 3.8748");
+                    values ("0.085853, 0.10241, 0.14549, 0.25807, 0.55593, 1.3496, 3.4682", \
+                        "0.089919, 0.10658, 0.14991, 0.26315, 0.56154, 1.3555, 3.4743", \
+                        "0.10177, 0.11813, 0.16129, 0.27484, 0.57400, 1.3685, 3.4875", \
+                        "0.12832, 0.14452, 0.18730, 0.30044, 0.59995, 1.3952, 3.5148", \
+                        "0.18068, 0.20022, 0.24668, 0.35955, 0.65874, 1.4546, 3.5749", \
+                        "0.26937, 0.29730, 0.35998, 0.49363, 0.79576, 1.5917, 3.7127", \
+                        "0.42017, 0.46216, 0.55597, 0.74326, 1.1064, 1.9099, 4.0315");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017273, 0.020386, 0.028237, 0.048129, 0.099887, 0.23701, 0.60250", \
-                        "0.022278, 0.025293, 0.033071, 0.052954, 0.10471, 0.24183, 0.60730", \
-                        "0.032371, 0.036196, 0.044657, 0.064344, 0.11608, 0.25319, 0.61866", \
-                        "0.045450, 0.051436, 0.064544, 0.090351, 0.14259, 0.27958, 0.64496", \
-                        "0.059114, 0.068442, 0.089179, 0.12973, 0.20197, 0.34083, 0.70584", \
-                        "0.064229, 0.078963, 0.11186, 0.17641, 0.29018, 0.47979, 0.84706", \
-                        "0.034365, 0.057690, 0.10987, 0.21285, 0.39411, 0.69248, 1.1733");
+                    values ("0.020406, 0.023863, 0.032583, 0.054701, 0.11224, 0.26468, 0.67042", \
+                        "0.025296, 0.028686, 0.037367, 0.059496, 0.11707, 0.26949, 0.67530", \
+                        "0.036209, 0.040133, 0.048867, 0.070840, 0.12843, 0.28085, 0.68657", \
+                        "0.051329, 0.057337, 0.070690, 0.097373, 0.15484, 0.30716, 0.71291", \
+                        "0.068389, 0.077658, 0.098590, 0.14018, 0.21538, 0.36802, 0.77342", \
+                        "0.078604, 0.093221, 0.12610, 0.19188, 0.30978, 0.50823, 0.91355", \
+                        "0.056319, 0.079234, 0.13113, 0.23545, 0.42238, 0.73347, 1.2389");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063345, 0.083989, 0.13902, 0.28567, 0.67642, 1.7203, 4.5072", \
-                        "0.063373, 0.083941, 0.13890, 0.28554, 0.67647, 1.7202, 4.5074", \
-                        "0.063388, 0.084034, 0.13908, 0.28563, 0.67656, 1.7203, 4.5074", \
-                        "0.065959, 0.085398, 0.13900, 0.28564, 0.67653, 1.7203, 4.5074", \
-                        "0.084759, 0.10253, 0.14979, 0.28737, 0.67645, 1.7203, 4.5074", \
-                        "0.12771, 0.14824, 0.19757, 0.31991, 0.68169, 1.7203, 4.5073", \
-                        "0.21022, 0.23620, 0.29745, 0.43421, 0.75824, 1.7284, 4.5074");
+                    values ("0.076275, 0.097989, 0.15587, 0.30974, 0.72004, 1.8157, 4.7417", \
+                        "0.076230, 0.097836, 0.15588, 0.30972, 0.72001, 1.8157, 4.7416", \
+                        "0.076217, 0.097962, 0.15587, 0.30974, 0.72006, 1.8157, 4.7416", \
+                        "0.077910, 0.098505, 0.15577, 0.30955, 0.71997, 1.8156, 4.7416", \
+                        "0.096734, 0.11440, 0.16507, 0.31088, 0.71995, 1.8157, 4.7416", \
+                        "0.14115, 0.16171, 0.21221, 0.34107, 0.72395, 1.8156, 4.7416", \
+                        "0.22721, 0.25328, 0.31498, 0.45527, 0.79635, 1.8219, 4.7417");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013525, 0.017152, 0.026655, 0.051775, 0.11906, 0.29906, 0.77990", \
-                        "0.013794, 0.017153, 0.026487, 0.051758, 0.11903, 0.29903, 0.77986", \
-                        "0.019335, 0.022034, 0.029341, 0.052170, 0.11904, 0.29908, 0.77986", \
-                        "0.030985, 0.035078, 0.044038, 0.062808, 0.12095, 0.29909, 0.77984", \
-                        "0.051868, 0.058099, 0.071650, 0.098168, 0.14824, 0.30292, 0.77978", \
-                        "0.088755, 0.099212, 0.12048, 0.16091, 0.23168, 0.36242, 0.78506", \
-                        "0.15564, 0.17204, 0.20692, 0.27045, 0.37888, 0.56093, 0.90624");
+                    values ("0.017319, 0.021451, 0.032297, 0.061108, 0.13816, 0.34370, 0.89071", \
+                        "0.017272, 0.021212, 0.032153, 0.061141, 0.13820, 0.34368, 0.89105", \
+                        "0.022419, 0.025374, 0.034310, 0.061268, 0.13829, 0.34374, 0.89043", \
+                        "0.035401, 0.039506, 0.048881, 0.070459, 0.13945, 0.34360, 0.89096", \
+                        "0.058689, 0.064827, 0.078545, 0.10636, 0.16334, 0.34576, 0.89060", \
+                        "0.099701, 0.10978, 0.13085, 0.17188, 0.24776, 0.39843, 0.89306", \
+                        "0.17264, 0.18883, 0.22276, 0.28720, 0.40028, 0.59602, 1.0002");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
         area : 47.546;
         cell_leakage_power : 0.023018;
         leakage_power () {
-            value : 0.022224;
+            value : 0.022225;
             when : "!A&!SLEEP";
         }
         leakage_power () {
@@ -62,7 +62,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.023241;
+            value : 0.023240;
             when : "A&!SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0045803;
-            rise_capacitance : 0.0045838;
-            fall_capacitance : 0.0045769;
+            capacitance : 0.0046212;
+            rise_capacitance : 0.0046212;
+            fall_capacitance : 0.0046212;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021708;
-            rise_capacitance : 0.0021676;
-            fall_capacitance : 0.0021741;
+            capacitance : 0.0022817;
+            rise_capacitance : 0.0022771;
+            fall_capacitance : 0.0022862;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.057898;
+            max_capacitance : 0.053320;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092591, 0.10921, 0.15165, 0.26082, 0.54670, 1.3063, 3.3328", \
-                        "0.098816, 0.11541, 0.15770, 0.26691, 0.55290, 1.3125, 3.3391", \
-                        "0.11350, 0.12986, 0.17191, 0.28112, 0.56744, 1.3274, 3.3541", \
-                        "0.14714, 0.16336, 0.20508, 0.31417, 0.60098, 1.3616, 3.3886", \
-                        "0.21644, 0.23246, 0.27379, 0.38244, 0.66924, 1.4305, 3.4582", \
-                        "0.35810, 0.37410, 0.41500, 0.52293, 0.80913, 1.5706, 3.5990", \
-                        "0.65976, 0.67658, 0.71712, 0.82372, 1.1087, 1.8695, 3.8983");
+                    values ("0.10344, 0.12041, 0.16419, 0.27784, 0.57633, 1.3702, 3.4889", \
+                        "0.10966, 0.12664, 0.17037, 0.28413, 0.58267, 1.3766, 3.4953", \
+                        "0.12427, 0.14106, 0.18468, 0.29856, 0.59749, 1.3917, 3.5104", \
+                        "0.15800, 0.17465, 0.21802, 0.33201, 0.63153, 1.4263, 3.5453", \
+                        "0.22804, 0.24457, 0.28758, 0.40121, 0.70093, 1.4963, 3.6159", \
+                        "0.36946, 0.38584, 0.42845, 0.54155, 0.84090, 1.6367, 3.7570", \
+                        "0.66141, 0.67818, 0.72029, 0.83228, 1.1308, 1.9262, 4.0469");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30546, 0.31307, 0.32915, 0.36053, 0.42303, 0.56479, 0.93051", \
-                        "0.30871, 0.31632, 0.33241, 0.36376, 0.42631, 0.56805, 0.93372", \
-                        "0.32163, 0.32920, 0.34524, 0.37660, 0.43913, 0.58090, 0.94660", \
-                        "0.35809, 0.36564, 0.38166, 0.41298, 0.47552, 0.61729, 0.98302", \
-                        "0.44770, 0.45526, 0.47125, 0.50256, 0.56507, 0.70682, 1.0725", \
-                        "0.64260, 0.65011, 0.66612, 0.69741, 0.75990, 0.90160, 1.2672", \
-                        "1.0033, 1.0108, 1.0268, 1.0582, 1.1209, 1.2629, 1.6284");
+                    values ("0.30905, 0.31654, 0.33281, 0.36560, 0.43284, 0.58846, 0.99247", \
+                        "0.31225, 0.31974, 0.33602, 0.36882, 0.43608, 0.59173, 0.99569", \
+                        "0.32478, 0.33226, 0.34850, 0.38128, 0.44855, 0.60421, 1.0081", \
+                        "0.36062, 0.36807, 0.38430, 0.41704, 0.48430, 0.63994, 1.0439", \
+                        "0.44950, 0.45694, 0.47313, 0.50585, 0.57310, 0.72872, 1.1327", \
+                        "0.63970, 0.64715, 0.66332, 0.69605, 0.76329, 0.91884, 1.3228", \
+                        "0.98926, 0.99675, 1.0130, 1.0458, 1.1133, 1.2692, 1.6731");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065170, 0.085465, 0.13981, 0.28576, 0.67627, 1.7201, 4.5073", \
-                        "0.065173, 0.085483, 0.13987, 0.28582, 0.67626, 1.7201, 4.5071", \
-                        "0.065167, 0.085458, 0.13975, 0.28568, 0.67640, 1.7201, 4.5071", \
-                        "0.065233, 0.085514, 0.13988, 0.28586, 0.67629, 1.7201, 4.5072", \
-                        "0.066661, 0.086448, 0.14028, 0.28591, 0.67645, 1.7201, 4.5073", \
-                        "0.072270, 0.089993, 0.14159, 0.28642, 0.67659, 1.7202, 4.5072", \
-                        "0.084361, 0.098850, 0.14496, 0.28669, 0.67708, 1.7204, 4.5071");
+                    values ("0.077124, 0.098504, 0.15601, 0.30977, 0.71994, 1.8156, 4.7415", \
+                        "0.077147, 0.098399, 0.15599, 0.30969, 0.71996, 1.8156, 4.7415", \
+                        "0.077127, 0.098482, 0.15597, 0.30965, 0.71996, 1.8156, 4.7414", \
+                        "0.077147, 0.098500, 0.15601, 0.30962, 0.71996, 1.8155, 4.7415", \
+                        "0.078269, 0.099327, 0.15623, 0.30988, 0.71999, 1.8156, 4.7416", \
+                        "0.082169, 0.10171, 0.15742, 0.31006, 0.72001, 1.8155, 4.7416", \
+                        "0.091507, 0.10819, 0.15946, 0.31032, 0.72053, 1.8157, 4.7417");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032946, 0.037558, 0.048253, 0.073321, 0.13515, 0.30529, 0.78123", \
-                        "0.032933, 0.037578, 0.048320, 0.073301, 0.13520, 0.30526, 0.78115", \
-                        "0.032955, 0.037608, 0.048282, 0.073362, 0.13521, 0.30526, 0.78120", \
-                        "0.032959, 0.037557, 0.048344, 0.073331, 0.13520, 0.30525, 0.78124", \
-                        "0.032954, 0.037604, 0.048304, 0.073329, 0.13519, 0.30522, 0.78120", \
-                        "0.032979, 0.037609, 0.048314, 0.073378, 0.13517, 0.30524, 0.78112", \
-                        "0.033111, 0.037770, 0.048517, 0.073605, 0.13550, 0.30569, 0.78126");
+                    values ("0.036447, 0.041270, 0.052868, 0.080782, 0.15148, 0.34610, 0.88594", \
+                        "0.036501, 0.041283, 0.052878, 0.080762, 0.15149, 0.34602, 0.88624", \
+                        "0.036454, 0.041322, 0.052917, 0.080802, 0.15146, 0.34607, 0.88621", \
+                        "0.036445, 0.041329, 0.052893, 0.080814, 0.15147, 0.34601, 0.88623", \
+                        "0.036407, 0.041312, 0.052894, 0.080812, 0.15147, 0.34595, 0.88605", \
+                        "0.036397, 0.041315, 0.052920, 0.080860, 0.15146, 0.34601, 0.88578", \
+                        "0.036592, 0.041475, 0.053138, 0.081062, 0.15188, 0.34661, 0.88617");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027233, 0.028708, 0.032528, 0.042402, 0.068321, 0.13714, 0.31910", \
-                        "0.027212, 0.028677, 0.032497, 0.042367, 0.068293, 0.13711, 0.31909", \
-                        "0.027382, 0.028837, 0.032614, 0.042500, 0.068472, 0.13730, 0.31928", \
-                        "0.028452, 0.029889, 0.033644, 0.043505, 0.069520, 0.13843, 0.32048", \
-                        "0.031891, 0.033289, 0.037002, 0.046825, 0.072845, 0.14183, 0.32400", \
-                        "0.040164, 0.041505, 0.045144, 0.054880, 0.080850, 0.14988, 0.33226", \
-                        "0.058684, 0.059981, 0.063533, 0.073161, 0.098997, 0.16799, 0.35071");
+                    values ("0.024803, 0.026252, 0.030024, 0.039830, 0.065696, 0.13441, 0.31535", \
+                        "0.024768, 0.026213, 0.029982, 0.039798, 0.065671, 0.13439, 0.31533", \
+                        "0.024930, 0.026361, 0.030118, 0.039950, 0.065854, 0.13460, 0.31556", \
+                        "0.025973, 0.027390, 0.031129, 0.040965, 0.066927, 0.13573, 0.31674", \
+                        "0.029169, 0.030570, 0.034271, 0.044073, 0.070058, 0.13894, 0.32008", \
+                        "0.036620, 0.037977, 0.041618, 0.051364, 0.077319, 0.14626, 0.32767", \
+                        "0.052409, 0.053743, 0.057337, 0.066992, 0.092850, 0.16180, 0.34370");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.040603, 0.039376, 0.036053, 0.026763, 0.0012172, -0.067491, -0.25114", \
-                        "0.039827, 0.038598, 0.035274, 0.025975, 0.00042813, -0.068315, -0.25191", \
-                        "0.039040, 0.037818, 0.034477, 0.025166, -0.00038300, -0.069094, -0.25277", \
-                        "0.038438, 0.037220, 0.033875, 0.024564, -0.00099791, -0.069693, -0.25334", \
-                        "0.038067, 0.036838, 0.033475, 0.024153, -0.0013973, -0.070108, -0.25378", \
-                        "0.039262, 0.038030, 0.034670, 0.025337, -0.00020710, -0.068910, -0.25259", \
-                        "0.042281, 0.041043, 0.037682, 0.028348, 0.0028099, -0.065882, -0.24955");
+                    values ("0.037025, 0.035781, 0.032396, 0.023031, -0.0025608, -0.071293, -0.25498", \
+                        "0.036340, 0.035091, 0.031705, 0.022337, -0.0032454, -0.071978, -0.25566", \
+                        "0.035594, 0.034348, 0.030954, 0.021579, -0.0040069, -0.072730, -0.25641", \
+                        "0.035008, 0.033756, 0.030358, 0.020976, -0.0046150, -0.073335, -0.25701", \
+                        "0.034655, 0.033405, 0.029997, 0.020608, -0.0049801, -0.073703, -0.25737", \
+                        "0.035715, 0.034466, 0.031050, 0.021663, -0.0039165, -0.072641, -0.25632", \
+                        "0.038270, 0.037015, 0.033597, 0.024206, -0.0013647, -0.070079, -0.25374");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.092591, 0.10921, 0.15165, 0.26082, 0.54670, 1.3063, 3.3328", \
-                        "0.098816, 0.11541, 0.15770, 0.26691, 0.55290, 1.3125, 3.3391", \
-                        "0.11350, 0.12986, 0.17191, 0.28112, 0.56744, 1.3274, 3.3541", \
-                        "0.14714, 0.16336, 0.20508, 0.31417, 0.60098, 1.3616, 3.3886", \
-                        "0.21644, 0.23246, 0.27379, 0.38244, 0.66924, 1.4305, 3.4582", \
-                        "0.35810, 0.37410, 0.41500, 0.52293, 0.80913, 1.5706, 3.5990", \
-                        "0.65976, 0.67658, 0.71712, 0.82372, 1.1087, 1.8695, 3.8983");
+                    values ("0.10344, 0.12041, 0.16419, 0.27784, 0.57633, 1.3702, 3.4889", \
+                        "0.10966, 0.12664, 0.17037, 0.28413, 0.58267, 1.3766, 3.4953", \
+                        "0.12427, 0.14106, 0.18468, 0.29856, 0.59749, 1.3917, 3.5104", \
+                        "0.15800, 0.17465, 0.21802, 0.33201, 0.63153, 1.4263, 3.5453", \
+                        "0.22804, 0.24457, 0.28758, 0.40121, 0.70093, 1.4963, 3.6159", \
+                        "0.36946, 0.38584, 0.42845, 0.54155, 0.84090, 1.6367, 3.7570", \
+                        "0.66141, 0.67818, 0.72029, 0.83228, 1.1308, 1.9262, 4.0469");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30546, 0.31307, 0.32915, 0.36053, 0.42303, 0.56479, 0.93051", \
-                        "0.30871, 0.31632, 0.33241, 0.36376, 0.42631, 0.56805, 0.93372", \
-                        "0.32163, 0.32920, 0.34524, 0.37660, 0.43913, 0.58090, 0.94660", \
-                        "0.35809, 0.36564, 0.38166, 0.41298, 0.47552, 0.61729, 0.98302", \
-                        "0.44770, 0.45526, 0.47125, 0.50256, 0.56507, 0.70682, 1.0725", \
-                        "0.64260, 0.65011, 0.66612, 0.69741, 0.75990, 0.90160, 1.2672", \
-                        "1.0033, 1.0108, 1.0268, 1.0582, 1.1209, 1.2629, 1.6284");
+                    values ("0.30905, 0.31654, 0.33281, 0.36560, 0.43284, 0.58846, 0.99247", \
+                        "0.31225, 0.31974, 0.33602, 0.36882, 0.43608, 0.59173, 0.99569", \
+                        "0.32478, 0.33226, 0.34850, 0.38128, 0.44855, 0.60421, 1.0081", \
+                        "0.36062, 0.36807, 0.38430, 0.41704, 0.48430, 0.63994, 1.0439", \
+                        "0.44950, 0.45694, 0.47313, 0.50585, 0.57310, 0.72872, 1.1327", \
+                        "0.63970, 0.64715, 0.66332, 0.69605, 0.76329, 0.91884, 1.3228", \
+                        "0.98926, 0.99675, 1.0130, 1.0458, 1.1133, 1.2692, 1.6731");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065170, 0.085465, 0.13981, 0.28576, 0.67627, 1.7201, 4.5073", \
-                        "0.065173, 0.085483, 0.13987, 0.28582, 0.67626, 1.7201, 4.5071", \
-                        "0.065167, 0.085458, 0.13975, 0.28568, 0.67640, 1.7201, 4.5071", \
-                        "0.065233, 0.085514, 0.13988, 0.28586, 0.67629, 1.7201, 4.5072", \
-                        "0.066661, 0.086448, 0.14028, 0.28591, 0.67645, 1.7201, 4.5073", \
-                        "0.072270, 0.089993, 0.14159, 0.28642, 0.67659, 1.7202, 4.5072", \
-                        "0.084361, 0.098850, 0.14496, 0.28669, 0.67708, 1.7204, 4.5071");
+                    values ("0.077124, 0.098504, 0.15601, 0.30977, 0.71994, 1.8156, 4.7415", \
+                        "0.077147, 0.098399, 0.15599, 0.30969, 0.71996, 1.8156, 4.7415", \
+                        "0.077127, 0.098482, 0.15597, 0.30965, 0.71996, 1.8156, 4.7414", \
+                        "0.077147, 0.098500, 0.15601, 0.30962, 0.71996, 1.8155, 4.7415", \
+                        "0.078269, 0.099327, 0.15623, 0.30988, 0.71999, 1.8156, 4.7416", \
+                        "0.082169, 0.10171, 0.15742, 0.31006, 0.72001, 1.8155, 4.7416", \
+                        "0.091507, 0.10819, 0.15946, 0.31032, 0.72053, 1.8157, 4.7417");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032946, 0.037558, 0.048253, 0.073321, 0.13515, 0.30529, 0.78123", \
-                        "0.032933, 0.037578, 0.048320, 0.073301, 0.13520, 0.30526, 0.78115", \
-                        "0.032955, 0.037608, 0.048282, 0.073362, 0.13521, 0.30526, 0.78120", \
-                        "0.032959, 0.037557, 0.048344, 0.073331, 0.13520, 0.30525, 0.78124", \
-                        "0.032954, 0.037604, 0.048304, 0.073329, 0.13519, 0.30522, 0.78120", \
-                        "0.032979, 0.037609, 0.048314, 0.073378, 0.13517, 0.30524, 0.78112", \
-                        "0.033111, 0.037770, 0.048517, 0.073605, 0.13550, 0.30569, 0.78126");
+                    values ("0.036447, 0.041270, 0.052868, 0.080782, 0.15148, 0.34610, 0.88594", \
+                        "0.036501, 0.041283, 0.052878, 0.080762, 0.15149, 0.34602, 0.88624", \
+                        "0.036454, 0.041322, 0.052917, 0.080802, 0.15146, 0.34607, 0.88621", \
+                        "0.036445, 0.041329, 0.052893, 0.080814, 0.15147, 0.34601, 0.88623", \
+                        "0.036407, 0.041312, 0.052894, 0.080812, 0.15147, 0.34595, 0.88605", \
+                        "0.036397, 0.041315, 0.052920, 0.080860, 0.15146, 0.34601, 0.88578", \
+                        "0.036592, 0.041475, 0.053138, 0.081062, 0.15188, 0.34661, 0.88617");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074446, 0.090154, 0.13130, 0.23886, 0.52373, 1.2828, 3.3091", \
-                        "0.078739, 0.094507, 0.13575, 0.24393, 0.52937, 1.2888, 3.3153", \
-                        "0.090953, 0.10643, 0.14743, 0.25564, 0.54177, 1.3018, 3.3286", \
-                        "0.11779, 0.13319, 0.17384, 0.28162, 0.56785, 1.3286, 3.3560", \
-                        "0.16817, 0.18754, 0.23324, 0.34126, 0.62711, 1.3882, 3.4163", \
-                        "0.25227, 0.28079, 0.34363, 0.47469, 0.76497, 1.5260, 3.5547", \
-                        "0.39406, 0.43771, 0.53320, 0.71994, 1.0747, 1.8456, 3.8747");
+                    values ("0.085623, 0.10216, 0.14525, 0.25782, 0.55568, 1.3494, 3.4679", \
+                        "0.089679, 0.10634, 0.14965, 0.26290, 0.56132, 1.3553, 3.4740", \
+                        "0.10156, 0.11794, 0.16113, 0.27463, 0.57378, 1.3683, 3.4873", \
+                        "0.12818, 0.14440, 0.18712, 0.30028, 0.59978, 1.3951, 3.5146", \
+                        "0.18061, 0.20013, 0.24658, 0.35944, 0.65861, 1.4544, 3.5747", \
+                        "0.26932, 0.29725, 0.35992, 0.49355, 0.79566, 1.5916, 3.7126", \
+                        "0.42014, 0.46213, 0.55593, 0.74321, 1.1063, 1.9098, 4.0313");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017293, 0.020405, 0.028252, 0.048138, 0.099885, 0.23701, 0.60247", \
-                        "0.022297, 0.025312, 0.033087, 0.052963, 0.10472, 0.24185, 0.60733", \
-                        "0.032392, 0.036212, 0.044669, 0.064352, 0.11608, 0.25317, 0.61866", \
-                        "0.045481, 0.051449, 0.064549, 0.090356, 0.14259, 0.27957, 0.64496", \
-                        "0.059129, 0.068455, 0.089182, 0.12974, 0.20197, 0.34083, 0.70583", \
-                        "0.064232, 0.078967, 0.11187, 0.17641, 0.29019, 0.47979, 0.84706", \
-                        "0.034358, 0.057681, 0.10987, 0.21285, 0.39411, 0.69248, 1.1733");
+                    values ("0.020424, 0.023878, 0.032594, 0.054705, 0.11224, 0.26468, 0.67043", \
+                        "0.025312, 0.028701, 0.037379, 0.059500, 0.11707, 0.26949, 0.67530", \
+                        "0.036226, 0.040145, 0.048875, 0.070843, 0.12843, 0.28085, 0.68657", \
+                        "0.051350, 0.057342, 0.070695, 0.097375, 0.15484, 0.30716, 0.71291", \
+                        "0.068390, 0.077657, 0.098583, 0.14018, 0.21538, 0.36802, 0.77343", \
+                        "0.078585, 0.093212, 0.12610, 0.19188, 0.30978, 0.50823, 0.91355", \
+                        "0.056294, 0.079218, 0.13112, 0.23545, 0.42237, 0.73347, 1.2389");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063231, 0.083911, 0.13894, 0.28548, 0.67638, 1.7201, 4.5072", \
-                        "0.063251, 0.083892, 0.13896, 0.28545, 0.67637, 1.7201, 4.5072", \
-                        "0.063271, 0.083915, 0.13892, 0.28551, 0.67637, 1.7201, 4.5071", \
-                        "0.065873, 0.085302, 0.13900, 0.28555, 0.67634, 1.7201, 4.5073", \
-                        "0.084742, 0.10247, 0.14965, 0.28721, 0.67633, 1.7201, 4.5071", \
-                        "0.12770, 0.14821, 0.19751, 0.31956, 0.68161, 1.7201, 4.5073", \
-                        "0.21026, 0.23622, 0.29742, 0.43406, 0.75811, 1.7282, 4.5072");
+                    values ("0.076173, 0.097900, 0.15577, 0.30963, 0.71992, 1.8156, 4.7415", \
+                        "0.076111, 0.097770, 0.15580, 0.30953, 0.71981, 1.8155, 4.7414", \
+                        "0.076109, 0.097802, 0.15575, 0.30950, 0.71993, 1.8156, 4.7416", \
+                        "0.077826, 0.098340, 0.15571, 0.30940, 0.71983, 1.8156, 4.7415", \
+                        "0.096734, 0.11452, 0.16498, 0.31076, 0.71980, 1.8156, 4.7415", \
+                        "0.14119, 0.16170, 0.21214, 0.34098, 0.72383, 1.8155, 4.7415", \
+                        "0.22723, 0.25331, 0.31496, 0.45521, 0.79625, 1.8218, 4.7416");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013515, 0.017138, 0.026632, 0.051756, 0.11903, 0.29905, 0.77980", \
-                        "0.013777, 0.017143, 0.026471, 0.051737, 0.11903, 0.29910, 0.77985", \
-                        "0.019301, 0.021993, 0.029299, 0.052145, 0.11904, 0.29905, 0.77985", \
-                        "0.030910, 0.035018, 0.043978, 0.062780, 0.12092, 0.29908, 0.77983", \
-                        "0.051779, 0.058023, 0.071597, 0.098129, 0.14822, 0.30292, 0.77985", \
-                        "0.088651, 0.099124, 0.12042, 0.16088, 0.23166, 0.36241, 0.78505", \
-                        "0.15552, 0.17195, 0.20685, 0.27041, 0.37887, 0.56093, 0.90616");
+                    values ("0.017329, 0.021447, 0.032267, 0.061076, 0.13817, 0.34369, 0.89075", \
+                        "0.017260, 0.021183, 0.032122, 0.061110, 0.13820, 0.34371, 0.89105", \
+                        "0.022388, 0.025333, 0.034285, 0.061236, 0.13824, 0.34373, 0.89058", \
+                        "0.035380, 0.039452, 0.048839, 0.070427, 0.13945, 0.34359, 0.89097", \
+                        "0.058621, 0.064767, 0.078497, 0.10633, 0.16332, 0.34571, 0.89060", \
+                        "0.099723, 0.10971, 0.13081, 0.17185, 0.24775, 0.39845, 0.89306", \
+                        "0.17256, 0.18876, 0.22271, 0.28717, 0.40027, 0.59601, 1.0002");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010314, 0.011734, 0.015457, 0.025202, 0.051044, 0.11980, 0.30177", \
-                        "0.010141, 0.011549, 0.015290, 0.025114, 0.050980, 0.11978, 0.30176", \
-                        "0.0099920, 0.011392, 0.015099, 0.024925, 0.050881, 0.11972, 0.30176", \
-                        "0.0099035, 0.011292, 0.014960, 0.024721, 0.050698, 0.11963, 0.30172", \
-                        "0.0098389, 0.011212, 0.014870, 0.024598, 0.050511, 0.11946, 0.30171", \
-                        "0.0098561, 0.011216, 0.014848, 0.024528, 0.050387, 0.11929, 0.30171", \
-                        "0.010490, 0.011769, 0.015269, 0.024795, 0.050483, 0.11926, 0.30185");
+                    values ("0.011603, 0.013024, 0.016733, 0.026464, 0.052277, 0.12098, 0.30193", \
+                        "0.011416, 0.012840, 0.016576, 0.026365, 0.052228, 0.12096, 0.30193", \
+                        "0.011260, 0.012666, 0.016384, 0.026202, 0.052133, 0.12091, 0.30193", \
+                        "0.011157, 0.012545, 0.016228, 0.026010, 0.051975, 0.12083, 0.30193", \
+                        "0.011087, 0.012462, 0.016121, 0.025856, 0.051782, 0.12069, 0.30195", \
+                        "0.011086, 0.012450, 0.016086, 0.025773, 0.051638, 0.12052, 0.30203", \
+                        "0.011708, 0.012992, 0.016488, 0.026016, 0.051719, 0.12048, 0.30232");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00062161, -0.00072111, -0.0043243, -0.013966, -0.039723, -0.10848, -0.29216", \
-                        "0.00051117, -0.00082045, -0.0044198, -0.014048, -0.039792, -0.10859, -0.29224", \
-                        "0.00036633, -0.00096006, -0.0045319, -0.014126, -0.039837, -0.10861, -0.29233", \
-                        "0.00020032, -0.0011158, -0.0046583, -0.014217, -0.039908, -0.10863, -0.29230", \
-                        "0.00013265, -0.0011998, -0.0047624, -0.014315, -0.039968, -0.10868, -0.29232", \
-                        "0.00040603, -0.00096984, -0.0046142, -0.014268, -0.039972, -0.10868, -0.29232", \
-                        "0.0015671, 0.00012141, -0.0036769, -0.013597, -0.039603, -0.10851, -0.29224");
+                    values ("0.00059621, -0.00075173, -0.0043576, -0.013996, -0.039746, -0.10852, -0.29219", \
+                        "0.00049038, -0.00084981, -0.0044436, -0.014071, -0.039814, -0.10858, -0.29226", \
+                        "0.00034780, -0.00097932, -0.0045491, -0.014149, -0.039872, -0.10863, -0.29230", \
+                        "0.00018856, -0.0011333, -0.0046808, -0.014242, -0.039929, -0.10867, -0.29233", \
+                        "0.00010111, -0.0012313, -0.0047900, -0.014341, -0.039990, -0.10870, -0.29235", \
+                        "0.00034575, -0.0010274, -0.0046642, -0.014307, -0.040005, -0.10871, -0.29235", \
+                        "0.0014459, 0.0000074168, -0.0037779, -0.013677, -0.039660, -0.10855, -0.29227");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074446, 0.090154, 0.13130, 0.23886, 0.52373, 1.2828, 3.3091", \
-                        "0.078739, 0.094507, 0.13575, 0.24393, 0.52937, 1.2888, 3.3153", \
-                        "0.090953, 0.10643, 0.14743, 0.25564, 0.54177, 1.3018, 3.3286", \
-                        "0.11779, 0.13319, 0.17384, 0.28162, 0.56785, 1.3286, 3.3560", \
-                        "0.16817, 0.18754, 0.23324, 0.34126, 0.62711, 1.3882, 3.4163", \
-                        "0.25227, 0.28079, 0.34363, 0.47469, 0.76497, 1.5260, 3.5547", \
-                        "0.39406, 0.43771, 0.53320, 0.71994, 1.0747, 1.8456, 3.8747");
+                    values ("0.085623, 0.10216, 0.14525, 0.25782, 0.55568, 1.3494, 3.4679", \
+                        "0.089679, 0.10634, 0.14965, 0.26290, 0.56132, 1.3553, 3.4740", \
+                        "0.10156, 0.11794, 0.16113, 0.27463, 0.57378, 1.3683, 3.4873", \
+                        "0.12818, 0.14440, 0.18712, 0.30028, 0.59978, 1.3951, 3.5146", \
+                        "0.18061, 0.20013, 0.24658, 0.35944, 0.65861, 1.4544, 3.5747", \
+                        "0.26932, 0.29725, 0.35992, 0.49355, 0.79566, 1.5916, 3.7126", \
+                        "0.42014, 0.46213, 0.55593, 0.74321, 1.1063, 1.9098, 4.0313");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017293, 0.020405, 0.028252, 0.048138, 0.099885, 0.23701, 0.60247", \
-                        "0.022297, 0.025312, 0.033087, 0.052963, 0.10472, 0.24185, 0.60733", \
-                        "0.032392, 0.036212, 0.044669, 0.064352, 0.11608, 0.25317, 0.61866", \
-                        "0.045481, 0.051449, 0.064549, 0.090356, 0.14259, 0.27957, 0.64496", \
-                        "0.059129, 0.068455, 0.089182, 0.12974, 0.20197, 0.34083, 0.70583", \
-                        "0.064232, 0.078967, 0.11187, 0.17641, 0.29019, 0.47979, 0.84706", \
-                        "0.034358, 0.057681, 0.10987, 0.21285, 0.39411, 0.69248, 1.1733");
+                    values ("0.020424, 0.023878, 0.032594, 0.054705, 0.11224, 0.26468, 0.67043", \
+                        "0.025312, 0.028701, 0.037379, 0.059500, 0.11707, 0.26949, 0.67530", \
+                        "0.036226, 0.040145, 0.048875, 0.070843, 0.12843, 0.28085, 0.68657", \
+                        "0.051350, 0.057342, 0.070695, 0.097375, 0.15484, 0.30716, 0.71291", \
+                        "0.068390, 0.077657, 0.098583, 0.14018, 0.21538, 0.36802, 0.77343", \
+                        "0.078585, 0.093212, 0.12610, 0.19188, 0.30978, 0.50823, 0.91355", \
+                        "0.056294, 0.079218, 0.13112, 0.23545, 0.42237, 0.73347, 1.2389");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063231, 0.083911, 0.13894, 0.28548, 0.67638, 1.7201, 4.5072", \
-                        "0.063251, 0.083892, 0.13896, 0.28545, 0.67637, 1.7201, 4.5072", \
-                        "0.063271, 0.083915, 0.13892, 0.28551, 0.67637, 1.7201, 4.5071", \
-                        "0.065873, 0.085302, 0.13900, 0.28555, 0.67634, 1.7201, 4.5073", \
-                        "0.084742, 0.10247, 0.14965, 0.28721, 0.67633, 1.7201, 4.5071", \
-                        "0.12770, 0.14821, 0.19751, 0.31956, 0.68161, 1.7201, 4.5073", \
-                        "0.21026, 0.23622, 0.29742, 0.43406, 0.75811, 1.7282, 4.5072");
+                    values ("0.076173, 0.097900, 0.15577, 0.30963, 0.71992, 1.8156, 4.7415", \
+                        "0.076111, 0.097770, 0.15580, 0.30953, 0.71981, 1.8155, 4.7414", \
+                        "0.076109, 0.097802, 0.15575, 0.30950, 0.71993, 1.8156, 4.7416", \
+                        "0.077826, 0.098340, 0.15571, 0.30940, 0.71983, 1.8156, 4.7415", \
+                        "0.096734, 0.11452, 0.16498, 0.31076, 0.71980, 1.8156, 4.7415", \
+                        "0.14119, 0.16170, 0.21214, 0.34098, 0.72383, 1.8155, 4.7415", \
+                        "0.22723, 0.25331, 0.31496, 0.45521, 0.79625, 1.8218, 4.7416");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013515, 0.017138, 0.026632, 0.051756, 0.11903, 0.29905, 0.77980", \
-                        "0.013777, 0.017143, 0.026471, 0.051737, 0.11903, 0.29910, 0.77985", \
-                        "0.019301, 0.021993, 0.029299, 0.052145, 0.11904, 0.29905, 0.77985", \
-                        "0.030910, 0.035018, 0.043978, 0.062780, 0.12092, 0.29908, 0.77983", \
-                        "0.051779, 0.058023, 0.071597, 0.098129, 0.14822, 0.30292, 0.77985", \
-                        "0.088651, 0.099124, 0.12042, 0.16088, 0.23166, 0.36241, 0.78505", \
-                        "0.15552, 0.17195, 0.20685, 0.27041, 0.37887, 0.56093, 0.90616");
+                    values ("0.017329, 0.021447, 0.032267, 0.061076, 0.13817, 0.34369, 0.89075", \
+                        "0.017260, 0.021183, 0.032122, 0.061110, 0.13820, 0.34371, 0.89105", \
+                        "0.022388, 0.025333, 0.034285, 0.061236, 0.13824, 0.34373, 0.89058", \
+                        "0.035380, 0.039452, 0.048839, 0.070427, 0.13945, 0.34359, 0.89097", \
+                        "0.058621, 0.064767, 0.078497, 0.10633, 0.16332, 0.34571, 0.89060", \
+                        "0.099723, 0.10971, 0.13081, 0.17185, 0.24775, 0.39845, 0.89306", \
+                        "0.17256, 0.18876, 0.22271, 0.28717, 0.40027, 0.59601, 1.0002");
                 }
             }
         }

@@ -62,7 +62,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v60") {
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.024319;
+            value : 0.024318;
             when : "A&!SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0046553;
-            rise_capacitance : 0.0046571;
-            fall_capacitance : 0.0046535;
+            capacitance : 0.0047000;
+            rise_capacitance : 0.0047005;
+            fall_capacitance : 0.0046995;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021708;
-            rise_capacitance : 0.0021674;
-            fall_capacitance : 0.0021741;
+            capacitance : 0.0022818;
+            rise_capacitance : 0.0022774;
+            fall_capacitance : 0.0022862;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.057899;
+            max_capacitance : 0.053324;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.084239, 0.10083, 0.14305, 0.25179, 0.53725, 1.2966, 3.3230", \
-                        "0.089669, 0.10608, 0.14823, 0.25712, 0.54276, 1.3022, 3.3287", \
-                        "0.10176, 0.11811, 0.16009, 0.26920, 0.55542, 1.3153, 3.3420", \
-                        "0.12665, 0.14274, 0.18448, 0.29356, 0.58032, 1.3408, 3.3678", \
-                        "0.17190, 0.18799, 0.22944, 0.33812, 0.62497, 1.3861, 3.4137", \
-                        "0.25809, 0.27410, 0.31512, 0.42324, 0.70973, 1.4712, 3.4994", \
-                        "0.43569, 0.45222, 0.49273, 0.59952, 0.88483, 1.6459, 3.6746");
+                    values ("0.094814, 0.11172, 0.15529, 0.26855, 0.56669, 1.3604, 3.4790", \
+                        "0.10023, 0.11705, 0.16065, 0.27404, 0.57234, 1.3661, 3.4848", \
+                        "0.11245, 0.12917, 0.17275, 0.28654, 0.58531, 1.3794, 3.4981", \
+                        "0.13755, 0.15415, 0.19754, 0.31149, 0.61089, 1.4056, 3.5245", \
+                        "0.18355, 0.20010, 0.24329, 0.35696, 0.65666, 1.4520, 3.5715", \
+                        "0.27047, 0.28690, 0.32959, 0.44288, 0.74248, 1.5382, 3.6583", \
+                        "0.44242, 0.45905, 0.50121, 0.61336, 0.91210, 1.7078, 3.8285");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.25803, 0.26567, 0.28172, 0.31307, 0.37556, 0.51733, 0.88294", \
-                        "0.26010, 0.26770, 0.28377, 0.31511, 0.37762, 0.51939, 0.88502", \
-                        "0.27170, 0.27925, 0.29527, 0.32659, 0.38910, 0.53088, 0.89655", \
-                        "0.30513, 0.31265, 0.32864, 0.35994, 0.42245, 0.56423, 0.92998", \
-                        "0.38172, 0.38926, 0.40526, 0.43654, 0.49906, 0.64087, 1.0066", \
-                        "0.51896, 0.52656, 0.54266, 0.57404, 0.63659, 0.77838, 1.1441", \
-                        "0.75361, 0.76114, 0.77717, 0.80854, 0.87121, 1.0133, 1.3797");
+                    values ("0.26566, 0.27314, 0.28941, 0.32218, 0.38942, 0.54505, 0.94894", \
+                        "0.26744, 0.27493, 0.29121, 0.32398, 0.39124, 0.54693, 0.95078", \
+                        "0.27837, 0.28584, 0.30207, 0.33482, 0.40209, 0.55772, 0.96164", \
+                        "0.31112, 0.31855, 0.33475, 0.36748, 0.43473, 0.59038, 0.99444", \
+                        "0.38591, 0.39334, 0.40954, 0.44224, 0.50947, 0.66514, 1.0693", \
+                        "0.51851, 0.52594, 0.54224, 0.57508, 0.64234, 0.79802, 1.2021", \
+                        "0.74416, 0.75161, 0.76787, 0.80067, 0.86816, 1.0242, 1.4291");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064563, 0.084927, 0.13944, 0.28568, 0.67622, 1.7200, 4.5072", \
-                        "0.064563, 0.084940, 0.13953, 0.28562, 0.67632, 1.7200, 4.5072", \
-                        "0.064587, 0.085016, 0.13948, 0.28551, 0.67633, 1.7201, 4.5071", \
-                        "0.064764, 0.085097, 0.13957, 0.28571, 0.67629, 1.7200, 4.5072", \
-                        "0.066098, 0.086094, 0.14009, 0.28586, 0.67631, 1.7200, 4.5072", \
-                        "0.070850, 0.089141, 0.14133, 0.28636, 0.67660, 1.7201, 4.5071", \
-                        "0.082768, 0.097442, 0.14432, 0.28661, 0.67684, 1.7204, 4.5072");
+                    values ("0.076617, 0.097995, 0.15576, 0.30970, 0.71985, 1.8155, 4.7415", \
+                        "0.076636, 0.098136, 0.15570, 0.30968, 0.71984, 1.8155, 4.7414", \
+                        "0.076625, 0.098049, 0.15562, 0.30956, 0.71977, 1.8154, 4.7414", \
+                        "0.076726, 0.098101, 0.15573, 0.30961, 0.71990, 1.8155, 4.7415", \
+                        "0.078032, 0.099160, 0.15629, 0.30974, 0.71982, 1.8155, 4.7413", \
+                        "0.081204, 0.10111, 0.15720, 0.31050, 0.72017, 1.8155, 4.7415", \
+                        "0.089813, 0.10701, 0.15904, 0.31068, 0.72072, 1.8158, 4.7415");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032912, 0.037494, 0.048268, 0.073317, 0.13519, 0.30527, 0.78113", \
-                        "0.032935, 0.037484, 0.048307, 0.073314, 0.13518, 0.30529, 0.78113", \
-                        "0.032938, 0.037565, 0.048296, 0.073364, 0.13516, 0.30524, 0.78110", \
-                        "0.032945, 0.037565, 0.048288, 0.073380, 0.13517, 0.30526, 0.78123", \
-                        "0.032936, 0.037550, 0.048296, 0.073362, 0.13521, 0.30529, 0.78125", \
-                        "0.033224, 0.037877, 0.048652, 0.073605, 0.13533, 0.30528, 0.78114", \
-                        "0.033087, 0.037721, 0.048487, 0.073582, 0.13558, 0.30608, 0.78188");
+                    values ("0.036477, 0.041315, 0.052880, 0.080786, 0.15146, 0.34594, 0.88630", \
+                        "0.036486, 0.041308, 0.052893, 0.080853, 0.15146, 0.34589, 0.88626", \
+                        "0.036453, 0.041269, 0.052948, 0.080819, 0.15145, 0.34610, 0.88622", \
+                        "0.036494, 0.041282, 0.052909, 0.080819, 0.15149, 0.34608, 0.88596", \
+                        "0.036410, 0.041311, 0.052907, 0.080822, 0.15139, 0.34609, 0.88571", \
+                        "0.036808, 0.041620, 0.053266, 0.081160, 0.15160, 0.34606, 0.88633", \
+                        "0.036669, 0.041470, 0.053154, 0.081188, 0.15194, 0.34712, 0.88666");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026473, 0.027965, 0.031773, 0.041606, 0.067488, 0.13628, 0.31825", \
-                        "0.026451, 0.027923, 0.031722, 0.041558, 0.067466, 0.13628, 0.31825", \
-                        "0.026573, 0.028025, 0.031806, 0.041681, 0.067634, 0.13647, 0.31845", \
-                        "0.027494, 0.028929, 0.032687, 0.042551, 0.068562, 0.13746, 0.31952", \
-                        "0.030351, 0.031765, 0.035488, 0.045319, 0.071339, 0.14031, 0.32251", \
-                        "0.037413, 0.038769, 0.042430, 0.052193, 0.078178, 0.14720, 0.32965", \
-                        "0.053878, 0.055170, 0.058741, 0.068379, 0.094247, 0.16327, 0.34613");
+                    values ("0.024064, 0.025512, 0.029263, 0.039035, 0.064871, 0.13358, 0.31452", \
+                        "0.024020, 0.025460, 0.029216, 0.039003, 0.064850, 0.13356, 0.31451", \
+                        "0.024172, 0.025603, 0.029358, 0.039179, 0.065075, 0.13381, 0.31478", \
+                        "0.025098, 0.026515, 0.030254, 0.040088, 0.066043, 0.13483, 0.31587", \
+                        "0.027779, 0.029176, 0.032886, 0.042699, 0.068676, 0.13754, 0.31873", \
+                        "0.034254, 0.035619, 0.039275, 0.049032, 0.074998, 0.14395, 0.32546", \
+                        "0.048612, 0.049948, 0.053544, 0.063216, 0.089094, 0.15807, 0.34018");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042358, 0.041130, 0.037813, 0.028515, 0.0029552, -0.065769, -0.24959", \
-                        "0.041328, 0.040112, 0.036775, 0.027469, 0.0019150, -0.066805, -0.25067", \
-                        "0.040445, 0.039227, 0.035877, 0.026559, 0.0010009, -0.067708, -0.25145", \
-                        "0.039821, 0.038594, 0.035240, 0.025907, 0.00034988, -0.068356, -0.25206", \
-                        "0.039999, 0.038776, 0.035417, 0.026083, 0.00052973, -0.068171, -0.25185", \
-                        "0.041196, 0.039963, 0.036598, 0.027250, 0.0017048, -0.066995, -0.25064", \
-                        "0.043948, 0.042720, 0.039346, 0.029998, 0.0044500, -0.064244, -0.24791");
+                    values ("0.038975, 0.037736, 0.034356, 0.024984, -0.00060882, -0.069341, -0.25302", \
+                        "0.038048, 0.036810, 0.033425, 0.024050, -0.0015432, -0.070267, -0.25394", \
+                        "0.037182, 0.035938, 0.032541, 0.023159, -0.0024336, -0.071153, -0.25483", \
+                        "0.036556, 0.035310, 0.031900, 0.022510, -0.0030823, -0.071801, -0.25547", \
+                        "0.036735, 0.035484, 0.032074, 0.022679, -0.0029176, -0.071622, -0.25530", \
+                        "0.037709, 0.036448, 0.033030, 0.023637, -0.0019555, -0.070664, -0.25432", \
+                        "0.040020, 0.038755, 0.035338, 0.025944, 0.00035904, -0.068348, -0.25202");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.084239, 0.10083, 0.14305, 0.25179, 0.53725, 1.2966, 3.3230", \
-                        "0.089669, 0.10608, 0.14823, 0.25712, 0.54276, 1.3022, 3.3287", \
-                        "0.10176, 0.11811, 0.16009, 0.26920, 0.55542, 1.3153, 3.3420", \
-                        "0.12665, 0.14274, 0.18448, 0.29356, 0.58032, 1.3408, 3.3678", \
-                        "0.17190, 0.18799, 0.22944, 0.33812, 0.62497, 1.3861, 3.4137", \
-                        "0.25809, 0.27410, 0.31512, 0.42324, 0.70973, 1.4712, 3.4994", \
-                        "0.43569, 0.45222, 0.49273, 0.59952, 0.88483, 1.6459, 3.6746");
+                    values ("0.094814, 0.11172, 0.15529, 0.26855, 0.56669, 1.3604, 3.4790", \
+                        "0.10023, 0.11705, 0.16065, 0.27404, 0.57234, 1.3661, 3.4848", \
+                        "0.11245, 0.12917, 0.17275, 0.28654, 0.58531, 1.3794, 3.4981", \
+                        "0.13755, 0.15415, 0.19754, 0.31149, 0.61089, 1.4056, 3.5245", \
+                        "0.18355, 0.20010, 0.24329, 0.35696, 0.65666, 1.4520, 3.5715", \
+                        "0.27047, 0.28690, 0.32959, 0.44288, 0.74248, 1.5382, 3.6583", \
+                        "0.44242, 0.45905, 0.50121, 0.61336, 0.91210, 1.7078, 3.8285");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.25803, 0.26567, 0.28172, 0.31307, 0.37556, 0.51733, 0.88294", \
-                        "0.26010, 0.26770, 0.28377, 0.31511, 0.37762, 0.51939, 0.88502", \
-                        "0.27170, 0.27925, 0.29527, 0.32659, 0.38910, 0.53088, 0.89655", \
-                        "0.30513, 0.31265, 0.32864, 0.35994, 0.42245, 0.56423, 0.92998", \
-                        "0.38172, 0.38926, 0.40526, 0.43654, 0.49906, 0.64087, 1.0066", \
-                        "0.51896, 0.52656, 0.54266, 0.57404, 0.63659, 0.77838, 1.1441", \
-                        "0.75361, 0.76114, 0.77717, 0.80854, 0.87121, 1.0133, 1.3797");
+                    values ("0.26566, 0.27314, 0.28941, 0.32218, 0.38942, 0.54505, 0.94894", \
+                        "0.26744, 0.27493, 0.29121, 0.32398, 0.39124, 0.54693, 0.95078", \
+                        "0.27837, 0.28584, 0.30207, 0.33482, 0.40209, 0.55772, 0.96164", \
+                        "0.31112, 0.31855, 0.33475, 0.36748, 0.43473, 0.59038, 0.99444", \
+                        "0.38591, 0.39334, 0.40954, 0.44224, 0.50947, 0.66514, 1.0693", \
+                        "0.51851, 0.52594, 0.54224, 0.57508, 0.64234, 0.79802, 1.2021", \
+                        "0.74416, 0.75161, 0.76787, 0.80067, 0.86816, 1.0242, 1.4291");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064563, 0.084927, 0.13944, 0.28568, 0.67622, 1.7200, 4.5072", \
-                        "0.064563, 0.084940, 0.13953, 0.28562, 0.67632, 1.7200, 4.5072", \
-                        "0.064587, 0.085016, 0.13948, 0.28551, 0.67633, 1.7201, 4.5071", \
-                        "0.064764, 0.085097, 0.13957, 0.28571, 0.67629, 1.7200, 4.5072", \
-                        "0.066098, 0.086094, 0.14009, 0.28586, 0.67631, 1.7200, 4.5072", \
-                        "0.070850, 0.089141, 0.14133, 0.28636, 0.67660, 1.7201, 4.5071", \
-                        "0.082768, 0.097442, 0.14432, 0.28661, 0.67684, 1.7204, 4.5072");
+                    values ("0.076617, 0.097995, 0.15576, 0.30970, 0.71985, 1.8155, 4.7415", \
+                        "0.076636, 0.098136, 0.15570, 0.30968, 0.71984, 1.8155, 4.7414", \
+                        "0.076625, 0.098049, 0.15562, 0.30956, 0.71977, 1.8154, 4.7414", \
+                        "0.076726, 0.098101, 0.15573, 0.30961, 0.71990, 1.8155, 4.7415", \
+                        "0.078032, 0.099160, 0.15629, 0.30974, 0.71982, 1.8155, 4.7413", \
+                        "0.081204, 0.10111, 0.15720, 0.31050, 0.72017, 1.8155, 4.7415", \
+                        "0.089813, 0.10701, 0.15904, 0.31068, 0.72072, 1.8158, 4.7415");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032912, 0.037494, 0.048268, 0.073317, 0.13519, 0.30527, 0.78113", \
-                        "0.032935, 0.037484, 0.048307, 0.073314, 0.13518, 0.30529, 0.78113", \
-                        "0.032938, 0.037565, 0.048296, 0.073364, 0.13516, 0.30524, 0.78110", \
-                        "0.032945, 0.037565, 0.048288, 0.073380, 0.13517, 0.30526, 0.78123", \
-                        "0.032936, 0.037550, 0.048296, 0.073362, 0.13521, 0.30529, 0.78125", \
-                        "0.033224, 0.037877, 0.048652, 0.073605, 0.13533, 0.30528, 0.78114", \
-                        "0.033087, 0.037721, 0.048487, 0.073582, 0.13558, 0.30608, 0.78188");
+                    values ("0.036477, 0.041315, 0.052880, 0.080786, 0.15146, 0.34594, 0.88630", \
+                        "0.036486, 0.041308, 0.052893, 0.080853, 0.15146, 0.34589, 0.88626", \
+                        "0.036453, 0.041269, 0.052948, 0.080819, 0.15145, 0.34610, 0.88622", \
+                        "0.036494, 0.041282, 0.052909, 0.080819, 0.15149, 0.34608, 0.88596", \
+                        "0.036410, 0.041311, 0.052907, 0.080822, 0.15139, 0.34609, 0.88571", \
+                        "0.036808, 0.041620, 0.053266, 0.081160, 0.15160, 0.34606, 0.88633", \
+                        "0.036669, 0.041470, 0.053154, 0.081188, 0.15194, 0.34712, 0.88666");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074286, 0.090067, 0.13119, 0.23874, 0.52360, 1.2827, 3.3090", \
-                        "0.078651, 0.094383, 0.13566, 0.24381, 0.52924, 1.2887, 3.3152", \
-                        "0.090863, 0.10633, 0.14732, 0.25553, 0.54165, 1.3017, 3.3285", \
-                        "0.11772, 0.13307, 0.17378, 0.28152, 0.56776, 1.3285, 3.3559", \
-                        "0.16814, 0.18749, 0.23319, 0.34120, 0.62704, 1.3881, 3.4162", \
-                        "0.25225, 0.28076, 0.34359, 0.47465, 0.76490, 1.5259, 3.5546", \
-                        "0.39405, 0.43769, 0.53317, 0.71991, 1.0746, 1.8455, 3.8746");
+                    values ("0.085506, 0.10204, 0.14514, 0.25771, 0.55555, 1.3492, 3.4678", \
+                        "0.089555, 0.10622, 0.14954, 0.26278, 0.56121, 1.3552, 3.4739", \
+                        "0.10145, 0.11779, 0.16104, 0.27450, 0.57367, 1.3682, 3.4872", \
+                        "0.12811, 0.14433, 0.18703, 0.30020, 0.59969, 1.3950, 3.5145", \
+                        "0.18057, 0.20009, 0.24654, 0.35939, 0.65855, 1.4544, 3.5747", \
+                        "0.26929, 0.29722, 0.35989, 0.49351, 0.79561, 1.5915, 3.7125", \
+                        "0.42012, 0.46212, 0.55592, 0.74319, 1.1063, 1.9097, 4.0313");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017306, 0.020417, 0.028260, 0.048142, 0.099886, 0.23700, 0.60245", \
-                        "0.022308, 0.025322, 0.033095, 0.052968, 0.10472, 0.24185, 0.60733", \
-                        "0.032397, 0.036222, 0.044675, 0.064356, 0.11609, 0.25318, 0.61866", \
-                        "0.045517, 0.051457, 0.064550, 0.090359, 0.14259, 0.27958, 0.64496", \
-                        "0.059134, 0.068460, 0.089184, 0.12974, 0.20197, 0.34083, 0.70582", \
-                        "0.064232, 0.078968, 0.11187, 0.17641, 0.29019, 0.47979, 0.84706", \
-                        "0.034348, 0.057676, 0.10987, 0.21286, 0.39411, 0.69249, 1.1733");
+                    values ("0.020434, 0.023886, 0.032601, 0.054707, 0.11224, 0.26468, 0.67043", \
+                        "0.025321, 0.028709, 0.037385, 0.059501, 0.11707, 0.26949, 0.67530", \
+                        "0.036237, 0.040134, 0.048879, 0.070844, 0.12843, 0.28085, 0.68658", \
+                        "0.051370, 0.057344, 0.070697, 0.097380, 0.15484, 0.30716, 0.71292", \
+                        "0.068378, 0.077657, 0.098580, 0.14018, 0.21538, 0.36802, 0.77343", \
+                        "0.078577, 0.093207, 0.12609, 0.19187, 0.30977, 0.50823, 0.91355", \
+                        "0.056281, 0.079210, 0.13112, 0.23545, 0.42237, 0.73347, 1.2389");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063197, 0.083847, 0.13886, 0.28539, 0.67622, 1.7200, 4.5072", \
-                        "0.063186, 0.083852, 0.13887, 0.28527, 0.67630, 1.7201, 4.5070", \
-                        "0.063217, 0.083858, 0.13884, 0.28537, 0.67624, 1.7199, 4.5072", \
-                        "0.065826, 0.085231, 0.13880, 0.28535, 0.67623, 1.7200, 4.5072", \
-                        "0.084730, 0.10245, 0.14957, 0.28711, 0.67623, 1.7201, 4.5071", \
-                        "0.12769, 0.14818, 0.19747, 0.31954, 0.68151, 1.7200, 4.5072", \
-                        "0.21028, 0.23622, 0.29741, 0.43403, 0.75803, 1.7282, 4.5071");
+                    values ("0.076125, 0.097859, 0.15572, 0.30957, 0.71987, 1.8155, 4.7414", \
+                        "0.076043, 0.097775, 0.15577, 0.30945, 0.71977, 1.8154, 4.7415", \
+                        "0.076057, 0.097823, 0.15566, 0.30958, 0.71986, 1.8155, 4.7415", \
+                        "0.077785, 0.098288, 0.15567, 0.30937, 0.71976, 1.8155, 4.7415", \
+                        "0.096760, 0.11452, 0.16493, 0.31070, 0.71973, 1.8155, 4.7414", \
+                        "0.14120, 0.16169, 0.21210, 0.34094, 0.72377, 1.8155, 4.7415", \
+                        "0.22725, 0.25332, 0.31496, 0.45517, 0.79619, 1.8217, 4.7415");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013507, 0.017135, 0.026616, 0.051738, 0.11902, 0.29904, 0.77980", \
-                        "0.013767, 0.017126, 0.026460, 0.051724, 0.11902, 0.29906, 0.77986", \
-                        "0.019269, 0.021969, 0.029282, 0.052127, 0.11903, 0.29904, 0.77985", \
-                        "0.030863, 0.034984, 0.043944, 0.062763, 0.12091, 0.29907, 0.77983", \
-                        "0.051728, 0.057983, 0.071578, 0.098105, 0.14821, 0.30291, 0.77990", \
-                        "0.088598, 0.099080, 0.12039, 0.16086, 0.23166, 0.36241, 0.78505", \
-                        "0.15546, 0.17191, 0.20682, 0.27039, 0.37888, 0.56094, 0.90608");
+                    values ("0.017327, 0.021434, 0.032248, 0.061077, 0.13817, 0.34369, 0.89078", \
+                        "0.017250, 0.021163, 0.032103, 0.061093, 0.13821, 0.34372, 0.89104", \
+                        "0.022372, 0.025299, 0.034260, 0.061218, 0.13822, 0.34373, 0.89061", \
+                        "0.035362, 0.039427, 0.048816, 0.070435, 0.13954, 0.34362, 0.89097", \
+                        "0.058581, 0.064734, 0.078473, 0.10632, 0.16327, 0.34568, 0.89062", \
+                        "0.099678, 0.10967, 0.13078, 0.17184, 0.24774, 0.39848, 0.89305", \
+                        "0.17252, 0.18872, 0.22269, 0.28716, 0.40026, 0.59601, 1.0002");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010287, 0.011708, 0.015432, 0.025176, 0.051015, 0.11977, 0.30174", \
-                        "0.010115, 0.011523, 0.015264, 0.025066, 0.050954, 0.11975, 0.30174", \
-                        "0.0099658, 0.011366, 0.015064, 0.024893, 0.050855, 0.11967, 0.30173", \
-                        "0.0098773, 0.011260, 0.014939, 0.024704, 0.050671, 0.11960, 0.30169", \
-                        "0.0098124, 0.011186, 0.014846, 0.024571, 0.050484, 0.11944, 0.30169", \
-                        "0.0098287, 0.011189, 0.014821, 0.024503, 0.050359, 0.11927, 0.30168", \
-                        "0.010464, 0.011742, 0.015242, 0.024769, 0.050457, 0.11923, 0.30182");
+                    values ("0.011577, 0.012998, 0.016707, 0.026439, 0.052252, 0.12095, 0.30190", \
+                        "0.011390, 0.012814, 0.016550, 0.026339, 0.052203, 0.12093, 0.30190", \
+                        "0.011235, 0.012640, 0.016359, 0.026176, 0.052108, 0.12089, 0.30190", \
+                        "0.011132, 0.012520, 0.016204, 0.025985, 0.051949, 0.12081, 0.30190", \
+                        "0.011061, 0.012436, 0.016095, 0.025831, 0.051756, 0.12067, 0.30193", \
+                        "0.011060, 0.012424, 0.016060, 0.025748, 0.051613, 0.12050, 0.30201", \
+                        "0.011682, 0.012967, 0.016463, 0.025991, 0.051693, 0.12046, 0.30230");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00064850, -0.00069440, -0.0042977, -0.013939, -0.039692, -0.10845, -0.29214", \
-                        "0.00052779, -0.00079363, -0.0043929, -0.014021, -0.039766, -0.10857, -0.29222", \
-                        "0.00039332, -0.00093314, -0.0045056, -0.014106, -0.039811, -0.10861, -0.29230", \
-                        "0.00022704, -0.0010822, -0.0046318, -0.014191, -0.039877, -0.10862, -0.29228", \
-                        "0.00015881, -0.0011735, -0.0047371, -0.014288, -0.039941, -0.10865, -0.29229", \
-                        "0.00043196, -0.00094385, -0.0045881, -0.014241, -0.039946, -0.10866, -0.29230", \
-                        "0.0015927, 0.00014702, -0.0036507, -0.013570, -0.039577, -0.10848, -0.29221");
+                    values ("0.00062195, -0.00072601, -0.0043319, -0.013970, -0.039721, -0.10849, -0.29217", \
+                        "0.00051622, -0.00082393, -0.0044178, -0.014045, -0.039788, -0.10856, -0.29223", \
+                        "0.00037386, -0.00095332, -0.0045233, -0.014123, -0.039847, -0.10861, -0.29228", \
+                        "0.00021404, -0.0011076, -0.0046552, -0.014217, -0.039904, -0.10864, -0.29230", \
+                        "0.00012645, -0.0012059, -0.0047646, -0.014316, -0.039964, -0.10868, -0.29232", \
+                        "0.00037098, -0.0010021, -0.0046388, -0.014282, -0.039980, -0.10869, -0.29233", \
+                        "0.0014711, 0.000032546, -0.0037526, -0.013651, -0.039634, -0.10852, -0.29225");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074286, 0.090067, 0.13119, 0.23874, 0.52360, 1.2827, 3.3090", \
-                        "0.078651, 0.094383, 0.13566, 0.24381, 0.52924, 1.2887, 3.3152", \
-                        "0.090863, 0.10633, 0.14732, 0.25553, 0.54165, 1.3017, 3.3285", \
-                        "0.11772, 0.13307, 0.17378, 0.28152, 0.56776, 1.3285, 3.3559", \
-                        "0.16814, 0.18749, 0.23319, 0.34120, 0.62704, 1.3881, 3.4162", \
-                        "0.25225, 0.28076, 0.34359, 0.47465, 0.76490, 1.5259, 3.5546", \
-                        "0.39405, 0.43769, 0.53317, 0.71991, 1.0746, 1.8455, 3.8746");
+                    values ("0.085506, 0.10204, 0.14514, 0.25771, 0.55555, 1.3492, 3.4678", \
+                        "0.089555, 0.10622, 0.14954, 0.26278, 0.56121, 1.3552, 3.4739", \
+                        "0.10145, 0.11779, 0.16104, 0.27450, 0.57367, 1.3682, 3.4872", \
+                        "0.12811, 0.14433, 0.18703, 0.30020, 0.59969, 1.3950, 3.5145", \
+                        "0.18057, 0.20009, 0.24654, 0.35939, 0.65855, 1.4544, 3.5747", \
+                        "0.26929, 0.29722, 0.35989, 0.49351, 0.79561, 1.5915, 3.7125", \
+                        "0.42012, 0.46212, 0.55592, 0.74319, 1.1063, 1.9097, 4.0313");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017306, 0.020417, 0.028260, 0.048142, 0.099886, 0.23700, 0.60245", \
-                        "0.022308, 0.025322, 0.033095, 0.052968, 0.10472, 0.24185, 0.60733", \
-                        "0.032397, 0.036222, 0.044675, 0.064356, 0.11609, 0.25318, 0.61866", \
-                        "0.045517, 0.051457, 0.064550, 0.090359, 0.14259, 0.27958, 0.64496", \
-                        "0.059134, 0.068460, 0.089184, 0.12974, 0.20197, 0.34083, 0.70582", \
-                        "0.064232, 0.078968, 0.11187, 0.17641, 0.29019, 0.47979, 0.84706", \
-                        "0.034348, 0.057676, 0.10987, 0.21286, 0.39411, 0.69249, 1.1733");
+                    values ("0.020434, 0.023886, 0.032601, 0.054707, 0.11224, 0.26468, 0.67043", \
+                        "0.025321, 0.028709, 0.037385, 0.059501, 0.11707, 0.26949, 0.67530", \
+                        "0.036237, 0.040134, 0.048879, 0.070844, 0.12843, 0.28085, 0.68658", \
+                        "0.051370, 0.057344, 0.070697, 0.097380, 0.15484, 0.30716, 0.71292", \
+                        "0.068378, 0.077657, 0.098580, 0.14018, 0.21538, 0.36802, 0.77343", \
+                        "0.078577, 0.093207, 0.12609, 0.19187, 0.30977, 0.50823, 0.91355", \
+                        "0.056281, 0.079210, 0.13112, 0.23545, 0.42237, 0.73347, 1.2389");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063197, 0.083847, 0.13886, 0.28539, 0.67622, 1.7200, 4.5072", \
-                        "0.063186, 0.083852, 0.13887, 0.28527, 0.67630, 1.7201, 4.5070", \
-                        "0.063217, 0.083858, 0.13884, 0.28537, 0.67624, 1.7199, 4.5072", \
-                        "0.065826, 0.085231, 0.13880, 0.28535, 0.67623, 1.7200, 4.5072", \
-                        "0.084730, 0.10245, 0.14957, 0.28711, 0.67623, 1.7201, 4.5071", \
-                        "0.12769, 0.14818, 0.19747, 0.31954, 0.68151, 1.7200, 4.5072", \
-                        "0.21028, 0.23622, 0.29741, 0.43403, 0.75803, 1.7282, 4.5071");
+                    values ("0.076125, 0.097859, 0.15572, 0.30957, 0.71987, 1.8155, 4.7414", \
+                        "0.076043, 0.097775, 0.15577, 0.30945, 0.71977, 1.8154, 4.7415", \
+                        "0.076057, 0.097823, 0.15566, 0.30958, 0.71986, 1.8155, 4.7415", \
+                        "0.077785, 0.098288, 0.15567, 0.30937, 0.71976, 1.8155, 4.7415", \
+                        "0.096760, 0.11452, 0.16493, 0.31070, 0.71973, 1.8155, 4.7414", \
+                        "0.14120, 0.16169, 0.21210, 0.34094, 0.72377, 1.8155, 4.7415", \
+                        "0.22725, 0.25332, 0.31496, 0.45517, 0.79619, 1.8217, 4.7415");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013507, 0.017135, 0.026616, 0.051738, 0.11902, 0.29904, 0.77980", \
-                        "0.013767, 0.017126, 0.026460, 0.051724, 0.11902, 0.29906, 0.77986", \
-                        "0.019269, 0.021969, 0.029282, 0.052127, 0.11903, 0.29904, 0.77985", \
-                        "0.030863, 0.034984, 0.043944, 0.062763, 0.12091, 0.29907, 0.77983", \
-                        "0.051728, 0.057983, 0.071578, 0.098105, 0.14821, 0.30291, 0.77990", \
-                        "0.088598, 0.099080, 0.12039, 0.16086, 0.23166, 0.36241, 0.78505", \
-                        "0.15546, 0.17191, 0.20682, 0.27039, 0.37888, 0.56094, 0.90608");
+                    values ("0.017327, 0.021434, 0.032248, 0.061077, 0.13817, 0.34369, 0.89078", \
+                        "0.017250, 0.021163, 0.032103, 0.061093, 0.13821, 0.34372, 0.89104", \
+                        "0.022372, 0.025299, 0.034260, 0.061218, 0.13822, 0.34373, 0.89061", \
+                        "0.035362, 0.039427, 0.048816, 0.070435, 0.13954, 0.34362, 0.89097", \
+                        "0.058581, 0.064734, 0.078473, 0.10632, 0.16327, 0.34568, 0.89062", \
+                        "0.099678, 0.10967, 0.13078, 0.17184, 0.24774, 0.39848, 0.89305", \
+                        "0.17252, 0.18872, 0.22269, 0.28716, 0.40026, 0.59601, 1.0002");
                 }
             }
         }

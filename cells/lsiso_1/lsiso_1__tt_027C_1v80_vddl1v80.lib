@@ -58,7 +58,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.023613;
+            value : 0.023614;
             when : "!A&SLEEP";
         }
         leakage_power () {
@@ -66,7 +66,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.028292;
+            value : 0.028293;
             when : "A&SLEEP";
         }
         is_level_shifter : true;
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0047198;
-            rise_capacitance : 0.0047201;
-            fall_capacitance : 0.0047194;
+            capacitance : 0.0047636;
+            rise_capacitance : 0.0047637;
+            fall_capacitance : 0.0047634;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021707;
-            rise_capacitance : 0.0021673;
-            fall_capacitance : 0.0021741;
+            capacitance : 0.0022817;
+            rise_capacitance : 0.0022773;
+            fall_capacitance : 0.0022862;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.057903;
+            max_capacitance : 0.053324;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079988, 0.096516, 0.13855, 0.24698, 0.53220, 1.2915, 3.3178", \
-                        "0.084436, 0.10084, 0.14284, 0.25155, 0.53709, 1.2965, 3.3229", \
-                        "0.093991, 0.11030, 0.15225, 0.26133, 0.54745, 1.3073, 3.3339", \
-                        "0.11077, 0.12688, 0.16860, 0.27764, 0.56436, 1.3248, 3.3517", \
-                        "0.13717, 0.15324, 0.19477, 0.30359, 0.59046, 1.3515, 3.3790", \
-                        "0.17989, 0.19593, 0.23702, 0.34529, 0.63202, 1.3934, 3.4215", \
-                        "0.25587, 0.27235, 0.31290, 0.41995, 0.70549, 1.4669, 3.4956");
+                    values ("0.090512, 0.10738, 0.15077, 0.26374, 0.56171, 1.3554, 3.4740", \
+                        "0.095054, 0.11186, 0.15534, 0.26859, 0.56676, 1.3605, 3.4791", \
+                        "0.10476, 0.12147, 0.16501, 0.27875, 0.57745, 1.3715, 3.4902", \
+                        "0.12180, 0.13839, 0.18176, 0.29569, 0.59507, 1.3896, 3.5086", \
+                        "0.14880, 0.16539, 0.20866, 0.32251, 0.62218, 1.4174, 3.5368", \
+                        "0.19271, 0.20915, 0.25191, 0.36529, 0.66509, 1.4608, 3.5808", \
+                        "0.26800, 0.28457, 0.32678, 0.43902, 0.73803, 1.5340, 3.6546");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23621, 0.24382, 0.25991, 0.29124, 0.35374, 0.49551, 0.86119", \
-                        "0.23719, 0.24475, 0.26080, 0.29213, 0.35464, 0.49642, 0.86205", \
-                        "0.24740, 0.25498, 0.27097, 0.30227, 0.36478, 0.50654, 0.87225", \
-                        "0.27727, 0.28481, 0.30079, 0.33208, 0.39458, 0.53636, 0.90209", \
-                        "0.33520, 0.34274, 0.35870, 0.38998, 0.45250, 0.59428, 0.96009", \
-                        "0.42979, 0.43735, 0.45341, 0.48490, 0.54785, 0.68994, 1.0556", \
-                        "0.58848, 0.59605, 0.61208, 0.64347, 0.70620, 0.84850, 1.2154");
+                    values ("0.24580, 0.25329, 0.26958, 0.30235, 0.36958, 0.52524, 0.92916", \
+                        "0.24627, 0.25377, 0.27003, 0.30280, 0.37007, 0.52573, 0.92962", \
+                        "0.25569, 0.26315, 0.27937, 0.31211, 0.37937, 0.53506, 0.93905", \
+                        "0.28479, 0.29222, 0.30843, 0.34112, 0.40835, 0.56406, 0.96806", \
+                        "0.34064, 0.34808, 0.36422, 0.39691, 0.46415, 0.61981, 1.0239", \
+                        "0.43167, 0.43917, 0.45546, 0.48840, 0.55620, 0.71213, 1.1162", \
+                        "0.58549, 0.59297, 0.60925, 0.64211, 0.70967, 0.86596, 1.2714");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064288, 0.084722, 0.13938, 0.28553, 0.67628, 1.7199, 4.5071", \
-                        "0.064312, 0.084767, 0.13941, 0.28556, 0.67615, 1.7199, 4.5071", \
-                        "0.064318, 0.084735, 0.13937, 0.28558, 0.67627, 1.7200, 4.5070", \
-                        "0.064695, 0.084947, 0.13934, 0.28558, 0.67625, 1.7199, 4.5071", \
-                        "0.065771, 0.085966, 0.14005, 0.28577, 0.67627, 1.7200, 4.5071", \
-                        "0.069695, 0.088388, 0.14109, 0.28646, 0.67674, 1.7199, 4.5071", \
-                        "0.081483, 0.096572, 0.14384, 0.28682, 0.67717, 1.7205, 4.5070");
+                    values ("0.076328, 0.097946, 0.15551, 0.30963, 0.71976, 1.8155, 4.7414", \
+                        "0.076336, 0.097889, 0.15562, 0.30965, 0.71984, 1.8155, 4.7414", \
+                        "0.076302, 0.097911, 0.15548, 0.30951, 0.71987, 1.8155, 4.7414", \
+                        "0.076774, 0.098125, 0.15551, 0.30959, 0.71988, 1.8154, 4.7414", \
+                        "0.077762, 0.099005, 0.15639, 0.30997, 0.71986, 1.8155, 4.7415", \
+                        "0.080535, 0.10080, 0.15699, 0.31023, 0.72025, 1.8155, 4.7415", \
+                        "0.088647, 0.10612, 0.15872, 0.31032, 0.72076, 1.8161, 4.7414");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032865, 0.037509, 0.048255, 0.073276, 0.13514, 0.30526, 0.78114", \
-                        "0.032943, 0.037536, 0.048235, 0.073347, 0.13516, 0.30528, 0.78109", \
-                        "0.032881, 0.037472, 0.048300, 0.073329, 0.13516, 0.30522, 0.78113", \
-                        "0.032942, 0.037501, 0.048273, 0.073349, 0.13517, 0.30523, 0.78119", \
-                        "0.032902, 0.037599, 0.048304, 0.073346, 0.13517, 0.30522, 0.78122", \
-                        "0.033253, 0.037887, 0.048754, 0.073975, 0.13592, 0.30554, 0.78118", \
-                        "0.033110, 0.037776, 0.048564, 0.073700, 0.13566, 0.30625, 0.78261");
+                    values ("0.036490, 0.041274, 0.052924, 0.080785, 0.15147, 0.34603, 0.88631", \
+                        "0.036426, 0.041343, 0.052881, 0.080865, 0.15147, 0.34599, 0.88625", \
+                        "0.036493, 0.041304, 0.052906, 0.080876, 0.15146, 0.34602, 0.88610", \
+                        "0.036418, 0.041320, 0.052941, 0.080827, 0.15149, 0.34596, 0.88607", \
+                        "0.036392, 0.041271, 0.052905, 0.080867, 0.15145, 0.34609, 0.88591", \
+                        "0.036785, 0.041677, 0.053406, 0.081567, 0.15230, 0.34640, 0.88615", \
+                        "0.036794, 0.041655, 0.053277, 0.081255, 0.15211, 0.34726, 0.88728");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026072, 0.027560, 0.031356, 0.041159, 0.067023, 0.13581, 0.31778", \
-                        "0.025988, 0.027460, 0.031254, 0.041089, 0.066977, 0.13577, 0.31773", \
-                        "0.025982, 0.027432, 0.031215, 0.041077, 0.067032, 0.13587, 0.31787", \
-                        "0.026692, 0.028120, 0.031884, 0.041740, 0.067748, 0.13664, 0.31870", \
-                        "0.029199, 0.030608, 0.034331, 0.044169, 0.070188, 0.13916, 0.32138", \
-                        "0.035518, 0.036888, 0.040562, 0.050336, 0.076327, 0.14534, 0.32784", \
-                        "0.050552, 0.051854, 0.055423, 0.065095, 0.090988, 0.16002, 0.34298");
+                    values ("0.023646, 0.025089, 0.028830, 0.038579, 0.064397, 0.13309, 0.31404", \
+                        "0.023555, 0.024994, 0.028742, 0.038514, 0.064353, 0.13306, 0.31401", \
+                        "0.023616, 0.025048, 0.028804, 0.038619, 0.064506, 0.13324, 0.31422", \
+                        "0.024354, 0.025770, 0.029511, 0.039347, 0.065294, 0.13408, 0.31513", \
+                        "0.026720, 0.028121, 0.031828, 0.041640, 0.067628, 0.13649, 0.31771", \
+                        "0.032621, 0.033995, 0.037665, 0.047420, 0.073385, 0.14233, 0.32392", \
+                        "0.046368, 0.047707, 0.051310, 0.060985, 0.086883, 0.15587, 0.33813");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045275, 0.044064, 0.040755, 0.031450, 0.0058726, -0.062842, -0.24631", \
-                        "0.044009, 0.042794, 0.039461, 0.030161, 0.0046114, -0.064123, -0.24797", \
-                        "0.043032, 0.041820, 0.038471, 0.029135, 0.0035845, -0.065123, -0.24896", \
-                        "0.042569, 0.041342, 0.037982, 0.028646, 0.0030948, -0.065618, -0.24930", \
-                        "0.042972, 0.041743, 0.038383, 0.029035, 0.0034905, -0.065212, -0.24886", \
-                        "0.044297, 0.043058, 0.039687, 0.030338, 0.0047847, -0.063903, -0.24754", \
-                        "0.047391, 0.046139, 0.042777, 0.033432, 0.0078675, -0.060826, -0.24445");
+                    values ("0.041972, 0.040734, 0.037355, 0.027981, 0.0023842, -0.066343, -0.25002", \
+                        "0.040806, 0.039568, 0.036182, 0.026803, 0.0012105, -0.067509, -0.25118", \
+                        "0.039825, 0.038578, 0.035179, 0.025791, 0.00019804, -0.068520, -0.25219", \
+                        "0.039359, 0.038111, 0.034700, 0.025301, -0.00029313, -0.069011, -0.25268", \
+                        "0.039679, 0.038426, 0.035015, 0.025606, 0.000025776, -0.068685, -0.25236", \
+                        "0.040785, 0.039524, 0.036101, 0.026692, 0.0011059, -0.067600, -0.25125", \
+                        "0.043524, 0.042271, 0.038843, 0.029435, 0.0038499, -0.064859, -0.24850");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079988, 0.096516, 0.13855, 0.24698, 0.53220, 1.2915, 3.3178", \
-                        "0.084436, 0.10084, 0.14284, 0.25155, 0.53709, 1.2965, 3.3229", \
-                        "0.093991, 0.11030, 0.15225, 0.26133, 0.54745, 1.3073, 3.3339", \
-                        "0.11077, 0.12688, 0.16860, 0.27764, 0.56436, 1.3248, 3.3517", \
-                        "0.13717, 0.15324, 0.19477, 0.30359, 0.59046, 1.3515, 3.3790", \
-                        "0.17989, 0.19593, 0.23702, 0.34529, 0.63202, 1.3934, 3.4215", \
-                        "0.25587, 0.27235, 0.31290, 0.41995, 0.70549, 1.4669, 3.4956");
+                    values ("0.090512, 0.10738, 0.15077, 0.26374, 0.56171, 1.3554, 3.4740", \
+                        "0.095054, 0.11186, 0.15534, 0.26859, 0.56676, 1.3605, 3.4791", \
+                        "0.10476, 0.12147, 0.16501, 0.27875, 0.57745, 1.3715, 3.4902", \
+                        "0.12180, 0.13839, 0.18176, 0.29569, 0.59507, 1.3896, 3.5086", \
+                        "0.14880, 0.16539, 0.20866, 0.32251, 0.62218, 1.4174, 3.5368", \
+                        "0.19271, 0.20915, 0.25191, 0.36529, 0.66509, 1.4608, 3.5808", \
+                        "0.26800, 0.28457, 0.32678, 0.43902, 0.73803, 1.5340, 3.6546");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23621, 0.24382, 0.25991, 0.29124, 0.35374, 0.49551, 0.86119", \
-                        "0.23719, 0.24475, 0.26080, 0.29213, 0.35464, 0.49642, 0.86205", \
-                        "0.24740, 0.25498, 0.27097, 0.30227, 0.36478, 0.50654, 0.87225", \
-                        "0.27727, 0.28481, 0.30079, 0.33208, 0.39458, 0.53636, 0.90209", \
-                        "0.33520, 0.34274, 0.35870, 0.38998, 0.45250, 0.59428, 0.96009", \
-                        "0.42979, 0.43735, 0.45341, 0.48490, 0.54785, 0.68994, 1.0556", \
-                        "0.58848, 0.59605, 0.61208, 0.64347, 0.70620, 0.84850, 1.2154");
+                    values ("0.24580, 0.25329, 0.26958, 0.30235, 0.36958, 0.52524, 0.92916", \
+                        "0.24627, 0.25377, 0.27003, 0.30280, 0.37007, 0.52573, 0.92962", \
+                        "0.25569, 0.26315, 0.27937, 0.31211, 0.37937, 0.53506, 0.93905", \
+                        "0.28479, 0.29222, 0.30843, 0.34112, 0.40835, 0.56406, 0.96806", \
+                        "0.34064, 0.34808, 0.36422, 0.39691, 0.46415, 0.61981, 1.0239", \
+                        "0.43167, 0.43917, 0.45546, 0.48840, 0.55620, 0.71213, 1.1162", \
+                        "0.58549, 0.59297, 0.60925, 0.64211, 0.70967, 0.86596, 1.2714");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064288, 0.084722, 0.13938, 0.28553, 0.67628, 1.7199, 4.5071", \
-                        "0.064312, 0.084767, 0.13941, 0.28556, 0.67615, 1.7199, 4.5071", \
-                        "0.064318, 0.084735, 0.13937, 0.28558, 0.67627, 1.7200, 4.5070", \
-                        "0.064695, 0.084947, 0.13934, 0.28558, 0.67625, 1.7199, 4.5071", \
-                        "0.065771, 0.085966, 0.14005, 0.28577, 0.67627, 1.7200, 4.5071", \
-                        "0.069695, 0.088388, 0.14109, 0.28646, 0.67674, 1.7199, 4.5071", \
-                        "0.081483, 0.096572, 0.14384, 0.28682, 0.67717, 1.7205, 4.5070");
+                    values ("0.076328, 0.097946, 0.15551, 0.30963, 0.71976, 1.8155, 4.7414", \
+                        "0.076336, 0.097889, 0.15562, 0.30965, 0.71984, 1.8155, 4.7414", \
+                        "0.076302, 0.097911, 0.15548, 0.30951, 0.71987, 1.8155, 4.7414", \
+                        "0.076774, 0.098125, 0.15551, 0.30959, 0.71988, 1.8154, 4.7414", \
+                        "0.077762, 0.099005, 0.15639, 0.30997, 0.71986, 1.8155, 4.7415", \
+                        "0.080535, 0.10080, 0.15699, 0.31023, 0.72025, 1.8155, 4.7415", \
+                        "0.088647, 0.10612, 0.15872, 0.31032, 0.72076, 1.8161, 4.7414");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032865, 0.037509, 0.048255, 0.073276, 0.13514, 0.30526, 0.78114", \
-                        "0.032943, 0.037536, 0.048235, 0.073347, 0.13516, 0.30528, 0.78109", \
-                        "0.032881, 0.037472, 0.048300, 0.073329, 0.13516, 0.30522, 0.78113", \
-                        "0.032942, 0.037501, 0.048273, 0.073349, 0.13517, 0.30523, 0.78119", \
-                        "0.032902, 0.037599, 0.048304, 0.073346, 0.13517, 0.30522, 0.78122", \
-                        "0.033253, 0.037887, 0.048754, 0.073975, 0.13592, 0.30554, 0.78118", \
-                        "0.033110, 0.037776, 0.048564, 0.073700, 0.13566, 0.30625, 0.78261");
+                    values ("0.036490, 0.041274, 0.052924, 0.080785, 0.15147, 0.34603, 0.88631", \
+                        "0.036426, 0.041343, 0.052881, 0.080865, 0.15147, 0.34599, 0.88625", \
+                        "0.036493, 0.041304, 0.052906, 0.080876, 0.15146, 0.34602, 0.88610", \
+                        "0.036418, 0.041320, 0.052941, 0.080827, 0.15149, 0.34596, 0.88607", \
+                        "0.036392, 0.041271, 0.052905, 0.080867, 0.15145, 0.34609, 0.88591", \
+                        "0.036785, 0.041677, 0.053406, 0.081567, 0.15230, 0.34640, 0.88615", \
+                        "0.036794, 0.041655, 0.053277, 0.081255, 0.15211, 0.34726, 0.88728");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074215, 0.089982, 0.13112, 0.23864, 0.52353, 1.2826, 3.3090", \
-                        "0.078593, 0.094310, 0.13559, 0.24373, 0.52917, 1.2886, 3.3151", \
-                        "0.090808, 0.10628, 0.14726, 0.25548, 0.54158, 1.3016, 3.3285", \
-                        "0.11768, 0.13302, 0.17371, 0.28149, 0.56771, 1.3285, 3.3559", \
-                        "0.16811, 0.18747, 0.23316, 0.34117, 0.62700, 1.3881, 3.4162", \
-                        "0.25223, 0.28074, 0.34358, 0.47462, 0.76485, 1.5259, 3.5546", \
-                        "0.39404, 0.43768, 0.53316, 0.71990, 1.0746, 1.8455, 3.8746");
+                    values ("0.085436, 0.10196, 0.14507, 0.25764, 0.55548, 1.3492, 3.4678", \
+                        "0.089482, 0.10615, 0.14949, 0.26271, 0.56114, 1.3551, 3.4738", \
+                        "0.10139, 0.11770, 0.16098, 0.27445, 0.57360, 1.3681, 3.4871", \
+                        "0.12807, 0.14428, 0.18698, 0.30015, 0.59964, 1.3950, 3.5145", \
+                        "0.18055, 0.20006, 0.24651, 0.35935, 0.65851, 1.4543, 3.5746", \
+                        "0.26928, 0.29721, 0.35987, 0.49349, 0.79558, 1.5915, 3.7125", \
+                        "0.42011, 0.46211, 0.55591, 0.74318, 1.1063, 1.9097, 4.0313");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017314, 0.020424, 0.028265, 0.048145, 0.099890, 0.23701, 0.60245", \
-                        "0.022315, 0.025329, 0.033101, 0.052970, 0.10472, 0.24185, 0.60733", \
-                        "0.032397, 0.036227, 0.044679, 0.064359, 0.11609, 0.25318, 0.61867", \
-                        "0.045512, 0.051462, 0.064552, 0.090356, 0.14259, 0.27958, 0.64496", \
-                        "0.059137, 0.068462, 0.089185, 0.12973, 0.20197, 0.34083, 0.70582", \
-                        "0.064231, 0.078969, 0.11188, 0.17641, 0.29019, 0.47979, 0.84706", \
-                        "0.034342, 0.057673, 0.10987, 0.21286, 0.39411, 0.69249, 1.1732");
+                    values ("0.020441, 0.023892, 0.032604, 0.054708, 0.11224, 0.26468, 0.67043", \
+                        "0.025327, 0.028714, 0.037388, 0.059502, 0.11707, 0.26949, 0.67530", \
+                        "0.036242, 0.040137, 0.048882, 0.070844, 0.12843, 0.28085, 0.68658", \
+                        "0.051384, 0.057345, 0.070699, 0.097379, 0.15484, 0.30715, 0.71292", \
+                        "0.068372, 0.077656, 0.098578, 0.14018, 0.21537, 0.36802, 0.77343", \
+                        "0.078573, 0.093204, 0.12609, 0.19187, 0.30977, 0.50823, 0.91355", \
+                        "0.056274, 0.079205, 0.13111, 0.23544, 0.42237, 0.73347, 1.2389");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063167, 0.083820, 0.13884, 0.28540, 0.67620, 1.7199, 4.5072", \
-                        "0.063159, 0.083825, 0.13885, 0.28520, 0.67626, 1.7200, 4.5070", \
-                        "0.063187, 0.083824, 0.13883, 0.28522, 0.67616, 1.7199, 4.5071", \
-                        "0.065794, 0.085198, 0.13892, 0.28520, 0.67616, 1.7199, 4.5072", \
-                        "0.084767, 0.10243, 0.14952, 0.28704, 0.67619, 1.7200, 4.5072", \
-                        "0.12770, 0.14817, 0.19747, 0.31955, 0.68139, 1.7199, 4.5072", \
-                        "0.21030, 0.23622, 0.29740, 0.43400, 0.75799, 1.7281, 4.5070");
+                    values ("0.076097, 0.097836, 0.15569, 0.30950, 0.71983, 1.8154, 4.7413", \
+                        "0.075998, 0.097761, 0.15571, 0.30939, 0.71978, 1.8155, 4.7415", \
+                        "0.076027, 0.097790, 0.15557, 0.30954, 0.71982, 1.8155, 4.7415", \
+                        "0.077761, 0.098246, 0.15564, 0.30943, 0.71975, 1.8155, 4.7415", \
+                        "0.096765, 0.11451, 0.16491, 0.31066, 0.71969, 1.8155, 4.7414", \
+                        "0.14121, 0.16168, 0.21208, 0.34091, 0.72374, 1.8155, 4.7414", \
+                        "0.22725, 0.25333, 0.31495, 0.45516, 0.79616, 1.8217, 4.7415");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013499, 0.017133, 0.026604, 0.051746, 0.11901, 0.29902, 0.77977", \
-                        "0.013759, 0.017114, 0.026453, 0.051715, 0.11901, 0.29905, 0.77984", \
-                        "0.019244, 0.021955, 0.029271, 0.052123, 0.11902, 0.29903, 0.77985", \
-                        "0.030837, 0.034964, 0.043927, 0.062775, 0.12091, 0.29908, 0.77983", \
-                        "0.051698, 0.057963, 0.071560, 0.097989, 0.14817, 0.30291, 0.77992", \
-                        "0.088568, 0.099054, 0.12037, 0.16085, 0.23166, 0.36241, 0.78505", \
-                        "0.15543, 0.17189, 0.20680, 0.27038, 0.37888, 0.56094, 0.90602");
+                    values ("0.017324, 0.021424, 0.032235, 0.061078, 0.13817, 0.34368, 0.89080", \
+                        "0.017243, 0.021149, 0.032091, 0.061083, 0.13821, 0.34372, 0.89104", \
+                        "0.022360, 0.025282, 0.034244, 0.061207, 0.13823, 0.34373, 0.89062", \
+                        "0.035329, 0.039411, 0.048799, 0.070427, 0.13951, 0.34348, 0.89097", \
+                        "0.058557, 0.064714, 0.078458, 0.10631, 0.16327, 0.34565, 0.89064", \
+                        "0.099652, 0.10965, 0.13077, 0.17184, 0.24774, 0.39850, 0.89305", \
+                        "0.17250, 0.18870, 0.22268, 0.28715, 0.40026, 0.59600, 1.0002");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010261, 0.011681, 0.015405, 0.025149, 0.050985, 0.11974, 0.30171", \
-                        "0.010089, 0.011497, 0.015224, 0.025040, 0.050928, 0.11972, 0.30171", \
-                        "0.0099395, 0.011339, 0.015046, 0.024874, 0.050816, 0.11967, 0.30170", \
-                        "0.0098510, 0.011234, 0.014913, 0.024676, 0.050645, 0.11957, 0.30166", \
-                        "0.0097860, 0.011159, 0.014819, 0.024544, 0.050458, 0.11941, 0.30166", \
-                        "0.0098021, 0.011163, 0.014794, 0.024477, 0.050333, 0.11924, 0.30166", \
-                        "0.010438, 0.011716, 0.015216, 0.024742, 0.050430, 0.11921, 0.30180");
+                    values ("0.011552, 0.012973, 0.016682, 0.026413, 0.052226, 0.12092, 0.30188", \
+                        "0.011365, 0.012789, 0.016525, 0.026314, 0.052178, 0.12090, 0.30188", \
+                        "0.011209, 0.012614, 0.016334, 0.026151, 0.052082, 0.12086, 0.30188", \
+                        "0.011106, 0.012494, 0.016178, 0.025959, 0.051924, 0.12078, 0.30188", \
+                        "0.011035, 0.012411, 0.016070, 0.025805, 0.051731, 0.12064, 0.30190", \
+                        "0.011035, 0.012398, 0.016035, 0.025722, 0.051587, 0.12047, 0.30198", \
+                        "0.011657, 0.012941, 0.016437, 0.025965, 0.051668, 0.12043, 0.30227");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00067512, -0.00066781, -0.0042712, -0.013924, -0.039675, -0.10844, -0.29211", \
-                        "0.00055459, -0.00076699, -0.0043663, -0.013995, -0.039739, -0.10854, -0.29219", \
-                        "0.00042002, -0.00090637, -0.0044793, -0.014073, -0.039784, -0.10858, -0.29228", \
-                        "0.00025368, -0.0010558, -0.0046054, -0.014160, -0.039851, -0.10858, -0.29225", \
-                        "0.00018500, -0.0011472, -0.0047098, -0.014263, -0.039915, -0.10862, -0.29226", \
-                        "0.00045847, -0.00091775, -0.0045619, -0.014215, -0.039919, -0.10863, -0.29227", \
-                        "0.0016189, 0.00017326, -0.0036246, -0.013544, -0.039551, -0.10846, -0.29218");
+                    values ("0.00064763, -0.00070035, -0.0043062, -0.013945, -0.039695, -0.10847, -0.29214", \
+                        "0.00054202, -0.00079817, -0.0043920, -0.014019, -0.039763, -0.10853, -0.29221", \
+                        "0.00039962, -0.00092760, -0.0044976, -0.014098, -0.039821, -0.10858, -0.29225", \
+                        "0.00023959, -0.0010821, -0.0046296, -0.014191, -0.039878, -0.10862, -0.29228", \
+                        "0.00015185, -0.0011805, -0.0047391, -0.014290, -0.039939, -0.10865, -0.29230", \
+                        "0.00039632, -0.00097586, -0.0046134, -0.014256, -0.039954, -0.10866, -0.29230", \
+                        "0.0014963, 0.000057863, -0.0037272, -0.013626, -0.039609, -0.10850, -0.29222");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_027C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.074215, 0.089982, 0.13112, 0.23864, 0.52353, 1.2826, 3.3090", \
-                        "0.078593, 0.094310, 0.13559, 0.24373, 0.52917, 1.2886, 3.3151", \
-                        "0.090808, 0.10628, 0.14726, 0.25548, 0.54158, 1.3016, 3.3285", \
-                        "0.11768, 0.13302, 0.17371, 0.28149, 0.56771, 1.3285, 3.3559", \
-                        "0.16811, 0.18747, 0.23316, 0.34117, 0.62700, 1.3881, 3.4162", \
-                        "0.25223, 0.28074, 0.34358, 0.47462, 0.76485, 1.5259, 3.5546", \
-                        "0.39404, 0.43768, 0.53316, 0.71990, 1.0746, 1.8455, 3.8746");
+                    values ("0.085436, 0.10196, 0.14507, 0.25764, 0.55548, 1.3492, 3.4678", \
+                        "0.089482, 0.10615, 0.14949, 0.26271, 0.56114, 1.3551, 3.4738", \
+                        "0.10139, 0.11770, 0.16098, 0.27445, 0.57360, 1.3681, 3.4871", \
+                        "0.12807, 0.14428, 0.18698, 0.30015, 0.59964, 1.3950, 3.5145", \
+                        "0.18055, 0.20006, 0.24651, 0.35935, 0.65851, 1.4543, 3.5746", \
+                        "0.26928, 0.29721, 0.35987, 0.49349, 0.79558, 1.5915, 3.7125", \
+                        "0.42011, 0.46211, 0.55591, 0.74318, 1.1063, 1.9097, 4.0313");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.017314, 0.020424, 0.028265, 0.048145, 0.099890, 0.23701, 0.60245", \
-                        "0.022315, 0.025329, 0.033101, 0.052970, 0.10472, 0.24185, 0.60733", \
-                        "0.032397, 0.036227, 0.044679, 0.064359, 0.11609, 0.25318, 0.61867", \
-                        "0.045512, 0.051462, 0.064552, 0.090356, 0.14259, 0.27958, 0.64496", \
-                        "0.059137, 0.068462, 0.089185, 0.12973, 0.20197, 0.34083, 0.70582", \
-                        "0.064231, 0.078969, 0.11188, 0.17641, 0.29019, 0.47979, 0.84706", \
-                        "0.034342, 0.057673, 0.10987, 0.21286, 0.39411, 0.69249, 1.1732");
+                    values ("0.020441, 0.023892, 0.032604, 0.054708, 0.11224, 0.26468, 0.67043", \
+                        "0.025327, 0.028714, 0.037388, 0.059502, 0.11707, 0.26949, 0.67530", \
+                        "0.036242, 0.040137, 0.048882, 0.070844, 0.12843, 0.28085, 0.68658", \
+                        "0.051384, 0.057345, 0.070699, 0.097379, 0.15484, 0.30715, 0.71292", \
+                        "0.068372, 0.077656, 0.098578, 0.14018, 0.21537, 0.36802, 0.77343", \
+                        "0.078573, 0.093204, 0.12609, 0.19187, 0.30977, 0.50823, 0.91355", \
+                        "0.056274, 0.079205, 0.13111, 0.23544, 0.42237, 0.73347, 1.2389");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063167, 0.083820, 0.13884, 0.28540, 0.67620, 1.7199, 4.5072", \
-                        "0.063159, 0.083825, 0.13885, 0.28520, 0.67626, 1.7200, 4.5070", \
-                        "0.063187, 0.083824, 0.13883, 0.28522, 0.67616, 1.7199, 4.5071", \
-                        "0.065794, 0.085198, 0.13892, 0.28520, 0.67616, 1.7199, 4.5072", \
-                        "0.084767, 0.10243, 0.14952, 0.28704, 0.67619, 1.7200, 4.5072", \
-                        "0.12770, 0.14817, 0.19747, 0.31955, 0.68139, 1.7199, 4.5072", \
-                        "0.21030, 0.23622, 0.29740, 0.43400, 0.75799, 1.7281, 4.5070");
+                    values ("0.076097, 0.097836, 0.15569, 0.30950, 0.71983, 1.8154, 4.7413", \
+                        "0.075998, 0.097761, 0.15571, 0.30939, 0.71978, 1.8155, 4.7415", \
+                        "0.076027, 0.097790, 0.15557, 0.30954, 0.71982, 1.8155, 4.7415", \
+                        "0.077761, 0.098246, 0.15564, 0.30943, 0.71975, 1.8155, 4.7415", \
+                        "0.096765, 0.11451, 0.16491, 0.31066, 0.71969, 1.8155, 4.7414", \
+                        "0.14121, 0.16168, 0.21208, 0.34091, 0.72374, 1.8155, 4.7414", \
+                        "0.22725, 0.25333, 0.31495, 0.45516, 0.79616, 1.8217, 4.7415");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.013499, 0.017133, 0.026604, 0.051746, 0.11901, 0.29902, 0.77977", \
-                        "0.013759, 0.017114, 0.026453, 0.051715, 0.11901, 0.29905, 0.77984", \
-                        "0.019244, 0.021955, 0.029271, 0.052123, 0.11902, 0.29903, 0.77985", \
-                        "0.030837, 0.034964, 0.043927, 0.062775, 0.12091, 0.29908, 0.77983", \
-                        "0.051698, 0.057963, 0.071560, 0.097989, 0.14817, 0.30291, 0.77992", \
-                        "0.088568, 0.099054, 0.12037, 0.16085, 0.23166, 0.36241, 0.78505", \
-                        "0.15543, 0.17189, 0.20680, 0.27038, 0.37888, 0.56094, 0.90602");
+                    values ("0.017324, 0.021424, 0.032235, 0.061078, 0.13817, 0.34368, 0.89080", \
+                        "0.017243, 0.021149, 0.032091, 0.061083, 0.13821, 0.34372, 0.89104", \
+                        "0.022360, 0.025282, 0.034244, 0.061207, 0.13823, 0.34373, 0.89062", \
+                        "0.035329, 0.039411, 0.048799, 0.070427, 0.13951, 0.34348, 0.89097", \
+                        "0.058557, 0.064714, 0.078458, 0.10631, 0.16327, 0.34565, 0.89064", \
+                        "0.099652, 0.10965, 0.13077, 0.17184, 0.24774, 0.39850, 0.89305", \
+                        "0.17250, 0.18870, 0.22268, 0.28715, 0.40026, 0.59600, 1.0002");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v00") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0045777;
-            rise_capacitance : 0.0045784;
-            fall_capacitance : 0.0045771;
+            capacitance : 0.0046114;
+            rise_capacitance : 0.0046124;
+            fall_capacitance : 0.0046103;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v00") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022492;
-            rise_capacitance : 0.0022465;
-            fall_capacitance : 0.0022519;
+            capacitance : 0.0023603;
+            rise_capacitance : 0.0023565;
+            fall_capacitance : 0.0023641;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.062726;
+            max_capacitance : 0.057554;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21403, 0.23255, 0.27209, 0.36710, 0.61976, 1.2924, 3.0850", \
-                        "0.22110, 0.23982, 0.27933, 0.37433, 0.62701, 1.2996, 3.0922", \
-                        "0.23871, 0.25729, 0.29679, 0.39179, 0.64448, 1.3170, 3.1097", \
-                        "0.28167, 0.30042, 0.33990, 0.43480, 0.68734, 1.3600, 3.1527", \
-                        "0.38884, 0.40746, 0.44675, 0.54130, 0.79348, 1.4661, 3.2591", \
-                        "0.65567, 0.67389, 0.71255, 0.80631, 1.0572, 1.7293, 3.5226", \
-                        "1.2820, 1.2992, 1.3367, 1.4290, 1.6776, 2.3474, 4.1398");
+                    values ("0.22400, 0.24099, 0.28005, 0.37954, 0.64383, 1.3468, 3.2210", \
+                        "0.23163, 0.24859, 0.28766, 0.38712, 0.65145, 1.3544, 3.2287", \
+                        "0.24944, 0.26641, 0.30542, 0.40486, 0.66917, 1.3722, 3.2465", \
+                        "0.29234, 0.30934, 0.34835, 0.44768, 0.71197, 1.4151, 3.2894", \
+                        "0.39754, 0.41447, 0.45334, 0.55238, 0.81635, 1.5196, 3.3942", \
+                        "0.65726, 0.67382, 0.71228, 0.81058, 1.0736, 1.7764, 3.6514", \
+                        "1.2686, 1.2848, 1.3224, 1.4191, 1.6797, 2.3804, 4.2547");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63981, 0.64765, 0.66487, 0.69942, 0.76913, 0.92984, 1.3481", \
-                        "0.64393, 0.65182, 0.66904, 0.70360, 0.77330, 0.93414, 1.3523", \
-                        "0.65571, 0.66361, 0.68085, 0.71542, 0.78510, 0.94593, 1.3642", \
-                        "0.68889, 0.69678, 0.71390, 0.74842, 0.81812, 0.97906, 1.3972", \
-                        "0.77556, 0.78342, 0.80056, 0.83496, 0.90461, 1.0654, 1.4834", \
-                        "0.98572, 0.99354, 1.0107, 1.0452, 1.1151, 1.2760, 1.6938", \
-                        "1.4666, 1.4745, 1.4916, 1.5263, 1.5964, 1.7572, 2.1751");
+                    values ("0.60806, 0.61583, 0.63322, 0.66902, 0.74321, 0.91772, 1.3730", \
+                        "0.61226, 0.62008, 0.63747, 0.67328, 0.74751, 0.92204, 1.3773", \
+                        "0.62435, 0.63214, 0.64954, 0.68533, 0.75957, 0.93408, 1.3894", \
+                        "0.65776, 0.66554, 0.68287, 0.71861, 0.79290, 0.96746, 1.4228", \
+                        "0.74431, 0.75204, 0.76937, 0.80508, 0.87931, 1.0537, 1.5090", \
+                        "0.95353, 0.96130, 0.97868, 1.0145, 1.0890, 1.2633, 1.7184", \
+                        "1.4260, 1.4336, 1.4512, 1.4870, 1.5615, 1.7360, 2.1910");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.094860, 0.10836, 0.14590, 0.26668, 0.62113, 1.5742, 4.1196", \
-                        "0.094763, 0.10852, 0.14584, 0.26667, 0.62113, 1.5742, 4.1195", \
-                        "0.094789, 0.10854, 0.14583, 0.26666, 0.62113, 1.5742, 4.1196", \
-                        "0.094881, 0.10861, 0.14586, 0.26671, 0.62110, 1.5741, 4.1197", \
-                        "0.094558, 0.10832, 0.14576, 0.26650, 0.62114, 1.5742, 4.1197", \
-                        "0.093422, 0.10722, 0.14544, 0.26683, 0.62125, 1.5742, 4.1197", \
-                        "0.093100, 0.10644, 0.14486, 0.26647, 0.62114, 1.5744, 4.1198");
+                    values ("0.099081, 0.11358, 0.15591, 0.28801, 0.66232, 1.6651, 4.3434", \
+                        "0.099125, 0.11360, 0.15621, 0.28806, 0.66224, 1.6652, 4.3434", \
+                        "0.099139, 0.11360, 0.15623, 0.28807, 0.66225, 1.6650, 4.3434", \
+                        "0.099202, 0.11364, 0.15628, 0.28808, 0.66219, 1.6651, 4.3433", \
+                        "0.098507, 0.11340, 0.15603, 0.28808, 0.66223, 1.6652, 4.3434", \
+                        "0.097335, 0.11226, 0.15549, 0.28825, 0.66243, 1.6650, 4.3433", \
+                        "0.099027, 0.11339, 0.15565, 0.28835, 0.66257, 1.6651, 4.3435");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034829, 0.040116, 0.052554, 0.081400, 0.15342, 0.35339, 0.90989", \
-                        "0.034832, 0.040114, 0.052614, 0.081415, 0.15348, 0.35336, 0.90989", \
-                        "0.034818, 0.040125, 0.052627, 0.081437, 0.15348, 0.35337, 0.90986", \
-                        "0.034837, 0.040128, 0.052632, 0.081396, 0.15345, 0.35339, 0.90966", \
-                        "0.034847, 0.040130, 0.052640, 0.081395, 0.15345, 0.35340, 0.91000", \
-                        "0.034855, 0.040141, 0.052647, 0.081473, 0.15344, 0.35334, 0.91002", \
-                        "0.034862, 0.040151, 0.052665, 0.081470, 0.15348, 0.35336, 0.90998");
+                    values ("0.038442, 0.043955, 0.057352, 0.089262, 0.17060, 0.39588, 1.0188", \
+                        "0.038456, 0.043927, 0.057382, 0.089298, 0.17069, 0.39622, 1.0184", \
+                        "0.038447, 0.043935, 0.057387, 0.089314, 0.17062, 0.39625, 1.0183", \
+                        "0.038464, 0.043965, 0.057413, 0.089319, 0.17071, 0.39599, 1.0192", \
+                        "0.038458, 0.043990, 0.057410, 0.089302, 0.17066, 0.39578, 1.0192", \
+                        "0.038460, 0.043944, 0.057409, 0.089338, 0.17071, 0.39583, 1.0187", \
+                        "0.038474, 0.043987, 0.057424, 0.089350, 0.17058, 0.39621, 1.0187");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039222, 0.040438, 0.043932, 0.053550, 0.079481, 0.14842, 0.33088", \
-                        "0.039131, 0.040364, 0.043856, 0.053480, 0.079409, 0.14835, 0.33081", \
-                        "0.039115, 0.040387, 0.043829, 0.053454, 0.079395, 0.14833, 0.33080", \
-                        "0.039621, 0.040853, 0.044344, 0.053949, 0.079867, 0.14881, 0.33130", \
-                        "0.042006, 0.043229, 0.046710, 0.056291, 0.082188, 0.15114, 0.33369", \
-                        "0.050985, 0.052208, 0.055654, 0.065139, 0.090896, 0.15979, 0.34242", \
-                        "0.073982, 0.075201, 0.078594, 0.087948, 0.11343, 0.18208, 0.36470");
+                    values ("0.035632, 0.036921, 0.040467, 0.050130, 0.076041, 0.14487, 0.32649", \
+                        "0.035571, 0.036859, 0.040404, 0.050064, 0.075980, 0.14481, 0.32643", \
+                        "0.035569, 0.036851, 0.040397, 0.050057, 0.075971, 0.14481, 0.32644", \
+                        "0.036021, 0.037307, 0.040855, 0.050504, 0.076415, 0.14526, 0.32691", \
+                        "0.038069, 0.039370, 0.042896, 0.052519, 0.078415, 0.14729, 0.32900", \
+                        "0.045702, 0.046982, 0.050490, 0.060025, 0.085808, 0.15466, 0.33648", \
+                        "0.065860, 0.067128, 0.070575, 0.079971, 0.10549, 0.17412, 0.35599");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053148, 0.051837, 0.048391, 0.039064, 0.013535, -0.055191, -0.23887", \
-                        "0.052743, 0.051445, 0.047998, 0.038641, 0.013129, -0.055567, -0.23925", \
-                        "0.052087, 0.050791, 0.047350, 0.038008, 0.012475, -0.056220, -0.23989", \
-                        "0.051278, 0.049982, 0.046533, 0.037173, 0.011647, -0.057034, -0.24072", \
-                        "0.050547, 0.049243, 0.045775, 0.036407, 0.010887, -0.057791, -0.24147", \
-                        "0.049954, 0.048647, 0.045173, 0.035806, 0.010303, -0.058320, -0.24202", \
-                        "0.052798, 0.051488, 0.048009, 0.038658, 0.013207, -0.055433, -0.23910");
+                    values ("0.046846, 0.045548, 0.042078, 0.032693, 0.0070945, -0.061615, -0.24530", \
+                        "0.046489, 0.045192, 0.041722, 0.032338, 0.0067377, -0.061959, -0.24565", \
+                        "0.045909, 0.044608, 0.041148, 0.031750, 0.0061580, -0.062549, -0.24622", \
+                        "0.045192, 0.043893, 0.040431, 0.031007, 0.0054232, -0.063269, -0.24695", \
+                        "0.044527, 0.043219, 0.039744, 0.030319, 0.0047473, -0.063943, -0.24763", \
+                        "0.043993, 0.042689, 0.039216, 0.029792, 0.0042517, -0.064435, -0.24811", \
+                        "0.046947, 0.045637, 0.042176, 0.032775, 0.0072328, -0.061434, -0.24509");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21403, 0.23255, 0.27209, 0.36710, 0.61976, 1.2924, 3.0850", \
-                        "0.22110, 0.23982, 0.27933, 0.37433, 0.62701, 1.2996, 3.0922", \
-                        "0.23871, 0.25729, 0.29679, 0.39179, 0.64448, 1.3170, 3.1097", \
-                        "0.28167, 0.30042, 0.33990, 0.43480, 0.68734, 1.3600, 3.1527", \
-                        "0.38884, 0.40746, 0.44675, 0.54130, 0.79348, 1.4661, 3.2591", \
-                        "0.65567, 0.67389, 0.71255, 0.80631, 1.0572, 1.7293, 3.5226", \
-                        "1.2820, 1.2992, 1.3367, 1.4290, 1.6776, 2.3474, 4.1398");
+                    values ("0.22400, 0.24099, 0.28005, 0.37954, 0.64383, 1.3468, 3.2210", \
+                        "0.23163, 0.24859, 0.28766, 0.38712, 0.65145, 1.3544, 3.2287", \
+                        "0.24944, 0.26641, 0.30542, 0.40486, 0.66917, 1.3722, 3.2465", \
+                        "0.29234, 0.30934, 0.34835, 0.44768, 0.71197, 1.4151, 3.2894", \
+                        "0.39754, 0.41447, 0.45334, 0.55238, 0.81635, 1.5196, 3.3942", \
+                        "0.65726, 0.67382, 0.71228, 0.81058, 1.0736, 1.7764, 3.6514", \
+                        "1.2686, 1.2848, 1.3224, 1.4191, 1.6797, 2.3804, 4.2547");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63981, 0.64765, 0.66487, 0.69942, 0.76913, 0.92984, 1.3481", \
-                        "0.64393, 0.65182, 0.66904, 0.70360, 0.77330, 0.93414, 1.3523", \
-                        "0.65571, 0.66361, 0.68085, 0.71542, 0.78510, 0.94593, 1.3642", \
-                        "0.68889, 0.69678, 0.71390, 0.74842, 0.81812, 0.97906, 1.3972", \
-                        "0.77556, 0.78342, 0.80056, 0.83496, 0.90461, 1.0654, 1.4834", \
-                        "0.98572, 0.99354, 1.0107, 1.0452, 1.1151, 1.2760, 1.6938", \
-                        "1.4666, 1.4745, 1.4916, 1.5263, 1.5964, 1.7572, 2.1751");
+                    values ("0.60806, 0.61583, 0.63322, 0.66902, 0.74321, 0.91772, 1.3730", \
+                        "0.61226, 0.62008, 0.63747, 0.67328, 0.74751, 0.92204, 1.3773", \
+                        "0.62435, 0.63214, 0.64954, 0.68533, 0.75957, 0.93408, 1.3894", \
+                        "0.65776, 0.66554, 0.68287, 0.71861, 0.79290, 0.96746, 1.4228", \
+                        "0.74431, 0.75204, 0.76937, 0.80508, 0.87931, 1.0537, 1.5090", \
+                        "0.95353, 0.96130, 0.97868, 1.0145, 1.0890, 1.2633, 1.7184", \
+                        "1.4260, 1.4336, 1.4512, 1.4870, 1.5615, 1.7360, 2.1910");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.094860, 0.10836, 0.14590, 0.26668, 0.62113, 1.5742, 4.1196", \
-                        "0.094763, 0.10852, 0.14584, 0.26667, 0.62113, 1.5742, 4.1195", \
-                        "0.094789, 0.10854, 0.14583, 0.26666, 0.62113, 1.5742, 4.1196", \
-                        "0.094881, 0.10861, 0.14586, 0.26671, 0.62110, 1.5741, 4.1197", \
-                        "0.094558, 0.10832, 0.14576, 0.26650, 0.62114, 1.5742, 4.1197", \
-                        "0.093422, 0.10722, 0.14544, 0.26683, 0.62125, 1.5742, 4.1197", \
-                        "0.093100, 0.10644, 0.14486, 0.26647, 0.62114, 1.5744, 4.1198");
+                    values ("0.099081, 0.11358, 0.15591, 0.28801, 0.66232, 1.6651, 4.3434", \
+                        "0.099125, 0.11360, 0.15621, 0.28806, 0.66224, 1.6652, 4.3434", \
+                        "0.099139, 0.11360, 0.15623, 0.28807, 0.66225, 1.6650, 4.3434", \
+                        "0.099202, 0.11364, 0.15628, 0.28808, 0.66219, 1.6651, 4.3433", \
+                        "0.098507, 0.11340, 0.15603, 0.28808, 0.66223, 1.6652, 4.3434", \
+                        "0.097335, 0.11226, 0.15549, 0.28825, 0.66243, 1.6650, 4.3433", \
+                        "0.099027, 0.11339, 0.15565, 0.28835, 0.66257, 1.6651, 4.3435");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034829, 0.040116, 0.052554, 0.081400, 0.15342, 0.35339, 0.90989", \
-                        "0.034832, 0.040114, 0.052614, 0.081415, 0.15348, 0.35336, 0.90989", \
-                        "0.034818, 0.040125, 0.052627, 0.081437, 0.15348, 0.35337, 0.90986", \
-                        "0.034837, 0.040128, 0.052632, 0.081396, 0.15345, 0.35339, 0.90966", \
-                        "0.034847, 0.040130, 0.052640, 0.081395, 0.15345, 0.35340, 0.91000", \
-                        "0.034855, 0.040141, 0.052647, 0.081473, 0.15344, 0.35334, 0.91002", \
-                        "0.034862, 0.040151, 0.052665, 0.081470, 0.15348, 0.35336, 0.90998");
+                    values ("0.038442, 0.043955, 0.057352, 0.089262, 0.17060, 0.39588, 1.0188", \
+                        "0.038456, 0.043927, 0.057382, 0.089298, 0.17069, 0.39622, 1.0184", \
+                        "0.038447, 0.043935, 0.057387, 0.089314, 0.17062, 0.39625, 1.0183", \
+                        "0.038464, 0.043965, 0.057413, 0.089319, 0.17071, 0.39599, 1.0192", \
+                        "0.038458, 0.043990, 0.057410, 0.089302, 0.17066, 0.39578, 1.0192", \
+                        "0.038460, 0.043944, 0.057409, 0.089338, 0.17071, 0.39583, 1.0187", \
+                        "0.038474, 0.043987, 0.057424, 0.089350, 0.17058, 0.39621, 1.0187");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069424, 0.083489, 0.11991, 0.21507, 0.46691, 1.1381, 2.9298", \
-                        "0.072972, 0.087009, 0.12371, 0.21943, 0.47177, 1.1432, 2.9351", \
-                        "0.082343, 0.096180, 0.13271, 0.22863, 0.48162, 1.1536, 2.9457", \
-                        "0.10187, 0.11608, 0.15237, 0.24802, 0.50131, 1.1740, 2.9665", \
-                        "0.13091, 0.14988, 0.19415, 0.29328, 0.54626, 1.2193, 3.0125", \
-                        "0.18142, 0.20674, 0.26478, 0.38902, 0.65372, 1.3255, 3.1186", \
-                        "0.28403, 0.31743, 0.39370, 0.55546, 0.88439, 1.5786, 3.3675");
+                    values ("0.079528, 0.094298, 0.13245, 0.23207, 0.49553, 1.1974, 3.0710", \
+                        "0.082912, 0.097744, 0.13625, 0.23644, 0.50035, 1.2025, 3.0762", \
+                        "0.091924, 0.10661, 0.14506, 0.24563, 0.51020, 1.2128, 3.0867", \
+                        "0.11158, 0.12622, 0.16430, 0.26467, 0.52969, 1.2330, 3.1074", \
+                        "0.14283, 0.16183, 0.20685, 0.30932, 0.57412, 1.2780, 3.1530", \
+                        "0.19767, 0.22243, 0.28020, 0.40651, 0.68056, 1.3833, 3.2584", \
+                        "0.30717, 0.33934, 0.41435, 0.57695, 0.91338, 1.6345, 3.5054");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019960, 0.023510, 0.032460, 0.055191, 0.11439, 0.27122, 0.68920", \
-                        "0.024516, 0.028011, 0.036939, 0.059688, 0.11888, 0.27572, 0.69370", \
-                        "0.034498, 0.038596, 0.047756, 0.070384, 0.12958, 0.28638, 0.70429", \
-                        "0.047211, 0.053468, 0.067472, 0.095347, 0.15459, 0.31127, 0.72920", \
-                        "0.059852, 0.069337, 0.090796, 0.13382, 0.21187, 0.36916, 0.78671", \
-                        "0.064758, 0.079036, 0.11148, 0.17731, 0.29762, 0.50266, 0.92008", \
-                        "0.041220, 0.062490, 0.11105, 0.21056, 0.39427, 0.70993, 1.2308");
+                    values ("0.023279, 0.027160, 0.036975, 0.061908, 0.12678, 0.29852, 0.75550", \
+                        "0.027745, 0.031600, 0.041410, 0.066380, 0.13129, 0.30304, 0.76014", \
+                        "0.038375, 0.042541, 0.052158, 0.077029, 0.14197, 0.31371, 0.77074", \
+                        "0.053109, 0.059377, 0.073565, 0.10224, 0.16688, 0.33851, 0.79557", \
+                        "0.068912, 0.078380, 0.10001, 0.14395, 0.22473, 0.39595, 0.85275", \
+                        "0.078636, 0.092763, 0.12524, 0.19216, 0.31615, 0.52960, 0.98521", \
+                        "0.062162, 0.083045, 0.13142, 0.23215, 0.42087, 0.74832, 1.2933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060963, 0.079823, 0.12998, 0.26381, 0.62089, 1.5742, 4.1197", \
-                        "0.061003, 0.079866, 0.13017, 0.26376, 0.62087, 1.5742, 4.1196", \
-                        "0.061019, 0.079894, 0.13015, 0.26391, 0.62094, 1.5741, 4.1196", \
-                        "0.066938, 0.083764, 0.13124, 0.26403, 0.62100, 1.5741, 4.1197", \
-                        "0.091604, 0.10833, 0.15014, 0.27048, 0.62104, 1.5742, 4.1197", \
-                        "0.13517, 0.15472, 0.20343, 0.31961, 0.63727, 1.5741, 4.1196", \
-                        "0.20495, 0.22890, 0.28902, 0.42992, 0.74626, 1.6043, 4.1197");
+                    values ("0.073203, 0.092946, 0.14595, 0.28658, 0.66218, 1.6652, 4.3434", \
+                        "0.073176, 0.093071, 0.14581, 0.28671, 0.66221, 1.6651, 4.3433", \
+                        "0.073125, 0.092957, 0.14568, 0.28668, 0.66226, 1.6651, 4.3433", \
+                        "0.077910, 0.096123, 0.14638, 0.28666, 0.66225, 1.6651, 4.3433", \
+                        "0.10333, 0.12072, 0.16404, 0.29215, 0.66224, 1.6652, 4.3433", \
+                        "0.14873, 0.16813, 0.21866, 0.33906, 0.67667, 1.6651, 4.3434", \
+                        "0.22340, 0.24697, 0.30719, 0.45154, 0.78155, 1.6914, 4.3434");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016822, 0.021021, 0.032120, 0.061525, 0.14009, 0.35004, 0.91052", \
-                        "0.016827, 0.020875, 0.032009, 0.061491, 0.14005, 0.34994, 0.91093", \
-                        "0.022404, 0.025356, 0.034356, 0.061585, 0.14005, 0.35003, 0.91073", \
-                        "0.035310, 0.039662, 0.049531, 0.071493, 0.14123, 0.34996, 0.91093", \
-                        "0.058288, 0.064719, 0.079094, 0.10823, 0.16642, 0.35221, 0.91071", \
-                        "0.099646, 0.10934, 0.13098, 0.17386, 0.25326, 0.40811, 0.91323", \
-                        "0.17622, 0.19208, 0.22555, 0.28981, 0.40635, 0.61104, 1.0255");
+                    values ("0.021179, 0.025906, 0.038393, 0.071640, 0.16038, 0.39667, 1.0254", \
+                        "0.020903, 0.025572, 0.038307, 0.071674, 0.16028, 0.39652, 1.0260", \
+                        "0.025647, 0.029316, 0.040029, 0.071500, 0.16040, 0.39645, 1.0257", \
+                        "0.039949, 0.044382, 0.054793, 0.080113, 0.16102, 0.39631, 1.0261", \
+                        "0.064992, 0.071402, 0.086183, 0.11679, 0.18352, 0.39775, 1.0262", \
+                        "0.10997, 0.11982, 0.14109, 0.18514, 0.26960, 0.44744, 1.0269", \
+                        "0.19258, 0.20749, 0.24087, 0.30602, 0.42671, 0.64718, 1.1251");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010944, 0.012365, 0.016085, 0.025823, 0.051646, 0.12042, 0.30288", \
-                        "0.010745, 0.012173, 0.015918, 0.025717, 0.051596, 0.12040, 0.30287", \
-                        "0.010581, 0.011996, 0.015722, 0.025535, 0.051477, 0.12033, 0.30287", \
-                        "0.010478, 0.011867, 0.015555, 0.025348, 0.051328, 0.12027, 0.30286", \
-                        "0.010541, 0.011899, 0.015533, 0.025234, 0.051151, 0.12012, 0.30283", \
-                        "0.011745, 0.012982, 0.016391, 0.025790, 0.051368, 0.12012, 0.30289", \
-                        "0.016092, 0.017130, 0.020133, 0.028855, 0.053505, 0.12128, 0.30356");
+                    values ("0.012233, 0.013654, 0.017357, 0.027080, 0.052891, 0.12162, 0.30331", \
+                        "0.012037, 0.013467, 0.017205, 0.026988, 0.052847, 0.12160, 0.30331", \
+                        "0.011865, 0.013278, 0.017008, 0.026830, 0.052759, 0.12156, 0.30331", \
+                        "0.011736, 0.013130, 0.016826, 0.026627, 0.052603, 0.12149, 0.30331", \
+                        "0.011777, 0.013137, 0.016774, 0.026492, 0.052421, 0.12136, 0.30333", \
+                        "0.012954, 0.014183, 0.017592, 0.026995, 0.052603, 0.12135, 0.30346", \
+                        "0.017218, 0.018254, 0.021251, 0.029962, 0.054633, 0.12244, 0.30424");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00076758, -0.00057195, -0.0041767, -0.013818, -0.039568, -0.10836, -0.29200", \
-                        "0.00064206, -0.00070064, -0.0042877, -0.013906, -0.039647, -0.10841, -0.29208", \
-                        "0.00049501, -0.00084376, -0.0044007, -0.013984, -0.039707, -0.10846, -0.29213", \
-                        "0.00041865, -0.00090552, -0.0044720, -0.014052, -0.039740, -0.10848, -0.29213", \
-                        "0.00076998, -0.00061236, -0.0042688, -0.013934, -0.039690, -0.10846, -0.29214", \
-                        "0.0023429, 0.00085856, -0.0030094, -0.013026, -0.039137, -0.10816, -0.29199", \
-                        "0.0069397, 0.0053151, 0.0011207, -0.0095684, -0.036679, -0.10669, -0.29120");
+                    values ("0.00074460, -0.00060195, -0.0042052, -0.013841, -0.039590, -0.10836, -0.29203", \
+                        "0.00061631, -0.00072086, -0.0043090, -0.013930, -0.039668, -0.10843, -0.29211", \
+                        "0.00047331, -0.00085407, -0.0044209, -0.014014, -0.039731, -0.10849, -0.29215", \
+                        "0.00040215, -0.00093039, -0.0044983, -0.014076, -0.039773, -0.10852, -0.29218", \
+                        "0.00070108, -0.00067395, -0.0043208, -0.013979, -0.039725, -0.10849, -0.29217", \
+                        "0.0021709, 0.00069835, -0.0031456, -0.013132, -0.039209, -0.10821, -0.29203", \
+                        "0.0065702, 0.0049666, 0.00079820, -0.0098380, -0.036877, -0.10681, -0.29127");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069424, 0.083489, 0.11991, 0.21507, 0.46691, 1.1381, 2.9298", \
-                        "0.072972, 0.087009, 0.12371, 0.21943, 0.47177, 1.1432, 2.9351", \
-                        "0.082343, 0.096180, 0.13271, 0.22863, 0.48162, 1.1536, 2.9457", \
-                        "0.10187, 0.11608, 0.15237, 0.24802, 0.50131, 1.1740, 2.9665", \
-                        "0.13091, 0.14988, 0.19415, 0.29328, 0.54626, 1.2193, 3.0125", \
-                        "0.18142, 0.20674, 0.26478, 0.38902, 0.65372, 1.3255, 3.1186", \
-                        "0.28403, 0.31743, 0.39370, 0.55546, 0.88439, 1.5786, 3.3675");
+                    values ("0.079528, 0.094298, 0.13245, 0.23207, 0.49553, 1.1974, 3.0710", \
+                        "0.082912, 0.097744, 0.13625, 0.23644, 0.50035, 1.2025, 3.0762", \
+                        "0.091924, 0.10661, 0.14506, 0.24563, 0.51020, 1.2128, 3.0867", \
+                        "0.11158, 0.12622, 0.16430, 0.26467, 0.52969, 1.2330, 3.1074", \
+                        "0.14283, 0.16183, 0.20685, 0.30932, 0.57412, 1.2780, 3.1530", \
+                        "0.19767, 0.22243, 0.28020, 0.40651, 0.68056, 1.3833, 3.2584", \
+                        "0.30717, 0.33934, 0.41435, 0.57695, 0.91338, 1.6345, 3.5054");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019960, 0.023510, 0.032460, 0.055191, 0.11439, 0.27122, 0.68920", \
-                        "0.024516, 0.028011, 0.036939, 0.059688, 0.11888, 0.27572, 0.69370", \
-                        "0.034498, 0.038596, 0.047756, 0.070384, 0.12958, 0.28638, 0.70429", \
-                        "0.047211, 0.053468, 0.067472, 0.095347, 0.15459, 0.31127, 0.72920", \
-                        "0.059852, 0.069337, 0.090796, 0.13382, 0.21187, 0.36916, 0.78671", \
-                        "0.064758, 0.079036, 0.11148, 0.17731, 0.29762, 0.50266, 0.92008", \
-                        "0.041220, 0.062490, 0.11105, 0.21056, 0.39427, 0.70993, 1.2308");
+                    values ("0.023279, 0.027160, 0.036975, 0.061908, 0.12678, 0.29852, 0.75550", \
+                        "0.027745, 0.031600, 0.041410, 0.066380, 0.13129, 0.30304, 0.76014", \
+                        "0.038375, 0.042541, 0.052158, 0.077029, 0.14197, 0.31371, 0.77074", \
+                        "0.053109, 0.059377, 0.073565, 0.10224, 0.16688, 0.33851, 0.79557", \
+                        "0.068912, 0.078380, 0.10001, 0.14395, 0.22473, 0.39595, 0.85275", \
+                        "0.078636, 0.092763, 0.12524, 0.19216, 0.31615, 0.52960, 0.98521", \
+                        "0.062162, 0.083045, 0.13142, 0.23215, 0.42087, 0.74832, 1.2933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060963, 0.079823, 0.12998, 0.26381, 0.62089, 1.5742, 4.1197", \
-                        "0.061003, 0.079866, 0.13017, 0.26376, 0.62087, 1.5742, 4.1196", \
-                        "0.061019, 0.079894, 0.13015, 0.26391, 0.62094, 1.5741, 4.1196", \
-                        "0.066938, 0.083764, 0.13124, 0.26403, 0.62100, 1.5741, 4.1197", \
-                        "0.091604, 0.10833, 0.15014, 0.27048, 0.62104, 1.5742, 4.1197", \
-                        "0.13517, 0.15472, 0.20343, 0.31961, 0.63727, 1.5741, 4.1196", \
-                        "0.20495, 0.22890, 0.28902, 0.42992, 0.74626, 1.6043, 4.1197");
+                    values ("0.073203, 0.092946, 0.14595, 0.28658, 0.66218, 1.6652, 4.3434", \
+                        "0.073176, 0.093071, 0.14581, 0.28671, 0.66221, 1.6651, 4.3433", \
+                        "0.073125, 0.092957, 0.14568, 0.28668, 0.66226, 1.6651, 4.3433", \
+                        "0.077910, 0.096123, 0.14638, 0.28666, 0.66225, 1.6651, 4.3433", \
+                        "0.10333, 0.12072, 0.16404, 0.29215, 0.66224, 1.6652, 4.3433", \
+                        "0.14873, 0.16813, 0.21866, 0.33906, 0.67667, 1.6651, 4.3434", \
+                        "0.22340, 0.24697, 0.30719, 0.45154, 0.78155, 1.6914, 4.3434");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016822, 0.021021, 0.032120, 0.061525, 0.14009, 0.35004, 0.91052", \
-                        "0.016827, 0.020875, 0.032009, 0.061491, 0.14005, 0.34994, 0.91093", \
-                        "0.022404, 0.025356, 0.034356, 0.061585, 0.14005, 0.35003, 0.91073", \
-                        "0.035310, 0.039662, 0.049531, 0.071493, 0.14123, 0.34996, 0.91093", \
-                        "0.058288, 0.064719, 0.079094, 0.10823, 0.16642, 0.35221, 0.91071", \
-                        "0.099646, 0.10934, 0.13098, 0.17386, 0.25326, 0.40811, 0.91323", \
-                        "0.17622, 0.19208, 0.22555, 0.28981, 0.40635, 0.61104, 1.0255");
+                    values ("0.021179, 0.025906, 0.038393, 0.071640, 0.16038, 0.39667, 1.0254", \
+                        "0.020903, 0.025572, 0.038307, 0.071674, 0.16028, 0.39652, 1.0260", \
+                        "0.025647, 0.029316, 0.040029, 0.071500, 0.16040, 0.39645, 1.0257", \
+                        "0.039949, 0.044382, 0.054793, 0.080113, 0.16102, 0.39631, 1.0261", \
+                        "0.064992, 0.071402, 0.086183, 0.11679, 0.18352, 0.39775, 1.0262", \
+                        "0.10997, 0.11982, 0.14109, 0.18514, 0.26960, 0.44744, 1.0269", \
+                        "0.19258, 0.20749, 0.24087, 0.30602, 0.42671, 0.64718, 1.1251");
                 }
             }
         }

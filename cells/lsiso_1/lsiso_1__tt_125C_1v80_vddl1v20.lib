@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v20") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0046498;
-            rise_capacitance : 0.0046521;
-            fall_capacitance : 0.0046474;
+            capacitance : 0.0046933;
+            rise_capacitance : 0.0046929;
+            fall_capacitance : 0.0046936;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v20") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022476;
-            rise_capacitance : 0.0022436;
-            fall_capacitance : 0.0022516;
+            capacitance : 0.0023604;
+            rise_capacitance : 0.0023566;
+            fall_capacitance : 0.0023642;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.062740;
+            max_capacitance : 0.057567;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11054, 0.12564, 0.16366, 0.26077, 0.51426, 1.1864, 2.9785", \
-                        "0.11711, 0.13223, 0.17023, 0.26730, 0.52085, 1.1930, 2.9851", \
-                        "0.13297, 0.14807, 0.18595, 0.28295, 0.53655, 1.2088, 3.0010", \
-                        "0.17172, 0.18662, 0.22412, 0.32077, 0.57448, 1.2471, 3.0396", \
-                        "0.26396, 0.27843, 0.31528, 0.41107, 0.66449, 1.3376, 3.1306", \
-                        "0.46434, 0.47929, 0.51552, 0.60966, 0.86154, 1.5342, 3.3276", \
-                        "0.88787, 0.90451, 0.94128, 1.0337, 1.2830, 1.9535, 3.7461");
+                    values ("0.12032, 0.13571, 0.17478, 0.27583, 0.54049, 1.2430, 3.1169", \
+                        "0.12703, 0.14243, 0.18148, 0.28256, 0.54725, 1.2498, 3.1237", \
+                        "0.14288, 0.15823, 0.19720, 0.29835, 0.56311, 1.2657, 3.1396", \
+                        "0.18127, 0.19649, 0.23518, 0.33603, 0.60108, 1.3041, 3.1782", \
+                        "0.27287, 0.28778, 0.32583, 0.42602, 0.69092, 1.3945, 3.2691", \
+                        "0.47047, 0.48544, 0.52289, 0.62163, 0.88527, 1.5885, 3.4634", \
+                        "0.88090, 0.89672, 0.93406, 1.0311, 1.2925, 1.9939, 3.8684");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.35366, 0.36154, 0.37864, 0.41294, 0.48255, 0.64328, 1.0613", \
-                        "0.35738, 0.36521, 0.38232, 0.41665, 0.48627, 0.64701, 1.0651", \
-                        "0.36914, 0.37697, 0.39405, 0.42836, 0.49801, 0.65875, 1.0768", \
-                        "0.40217, 0.40999, 0.42707, 0.46127, 0.53098, 0.69174, 1.1098", \
-                        "0.48500, 0.49279, 0.50984, 0.54405, 0.61363, 0.77438, 1.1924", \
-                        "0.66642, 0.67423, 0.69124, 0.72548, 0.79510, 0.95574, 1.3738", \
-                        "0.97756, 0.98545, 1.0025, 1.0369, 1.1066, 1.2677, 1.6856");
+                    values ("0.35161, 0.35935, 0.37667, 0.41232, 0.48652, 0.66084, 1.1161", \
+                        "0.35526, 0.36302, 0.38033, 0.41599, 0.49025, 0.66456, 1.1198", \
+                        "0.36686, 0.37465, 0.39195, 0.42761, 0.50186, 0.67621, 1.1315", \
+                        "0.39956, 0.40734, 0.42458, 0.46020, 0.53446, 0.70882, 1.1642", \
+                        "0.48164, 0.48938, 0.50664, 0.54222, 0.61639, 0.79069, 1.2461", \
+                        "0.65750, 0.66522, 0.68250, 0.71807, 0.79230, 0.96657, 1.4218", \
+                        "0.95417, 0.96196, 0.97923, 1.0149, 1.0894, 1.2640, 1.7193");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066010, 0.084063, 0.13252, 0.26415, 0.62065, 1.5739, 4.1192", \
-                        "0.066129, 0.084086, 0.13253, 0.26433, 0.62063, 1.5738, 4.1193", \
-                        "0.066136, 0.084114, 0.13255, 0.26434, 0.62069, 1.5737, 4.1192", \
-                        "0.066167, 0.084140, 0.13247, 0.26438, 0.62058, 1.5738, 4.1193", \
-                        "0.067495, 0.084783, 0.13264, 0.26447, 0.62068, 1.5738, 4.1193", \
-                        "0.077480, 0.092246, 0.13559, 0.26487, 0.62057, 1.5738, 4.1194", \
-                        "0.089883, 0.10324, 0.14202, 0.26585, 0.62099, 1.5739, 4.1194");
+                    values ("0.077100, 0.095967, 0.14732, 0.28670, 0.66204, 1.6649, 4.3431", \
+                        "0.077091, 0.095872, 0.14719, 0.28674, 0.66204, 1.6649, 4.3431", \
+                        "0.077085, 0.095935, 0.14727, 0.28665, 0.66201, 1.6649, 4.3431", \
+                        "0.077079, 0.095980, 0.14734, 0.28681, 0.66200, 1.6649, 4.3430", \
+                        "0.077945, 0.096402, 0.14759, 0.28668, 0.66199, 1.6648, 4.3431", \
+                        "0.085225, 0.10150, 0.14961, 0.28691, 0.66214, 1.6649, 4.3431", \
+                        "0.096317, 0.11091, 0.15440, 0.28823, 0.66252, 1.6650, 4.3432");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034323, 0.039637, 0.052069, 0.081076, 0.15329, 0.35328, 0.91000", \
-                        "0.034341, 0.039596, 0.052122, 0.081038, 0.15330, 0.35328, 0.91000", \
-                        "0.034349, 0.039653, 0.052136, 0.081128, 0.15330, 0.35329, 0.90995", \
-                        "0.034344, 0.039617, 0.052144, 0.081136, 0.15331, 0.35326, 0.90985", \
-                        "0.034357, 0.039672, 0.052110, 0.081130, 0.15331, 0.35319, 0.90991", \
-                        "0.034331, 0.039632, 0.052195, 0.081093, 0.15331, 0.35328, 0.90992", \
-                        "0.034506, 0.039786, 0.052378, 0.081381, 0.15363, 0.35360, 0.91011");
+                    values ("0.038145, 0.043640, 0.057125, 0.089111, 0.17055, 0.39585, 1.0187", \
+                        "0.038147, 0.043641, 0.057132, 0.089116, 0.17067, 0.39581, 1.0183", \
+                        "0.038119, 0.043664, 0.057125, 0.089158, 0.17065, 0.39590, 1.0189", \
+                        "0.038106, 0.043649, 0.057137, 0.089133, 0.17054, 0.39591, 1.0190", \
+                        "0.038136, 0.043650, 0.057143, 0.089145, 0.17067, 0.39579, 1.0193", \
+                        "0.038145, 0.043657, 0.057140, 0.089149, 0.17059, 0.39589, 1.0192", \
+                        "0.038310, 0.043812, 0.057348, 0.089379, 0.17103, 0.39658, 1.0196");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030023, 0.031441, 0.035219, 0.045119, 0.071112, 0.14000, 0.32247", \
-                        "0.029986, 0.031394, 0.035172, 0.045072, 0.071066, 0.13995, 0.32236", \
-                        "0.030101, 0.031507, 0.035270, 0.045150, 0.071161, 0.14005, 0.32255", \
-                        "0.031038, 0.032433, 0.036152, 0.046008, 0.072025, 0.14097, 0.32349", \
-                        "0.035094, 0.036443, 0.040093, 0.049856, 0.075856, 0.14485, 0.32748", \
-                        "0.045365, 0.046648, 0.050159, 0.059749, 0.085596, 0.15455, 0.33731", \
-                        "0.066625, 0.067848, 0.071276, 0.080660, 0.10621, 0.17496, 0.35783");
+                    values ("0.027413, 0.028826, 0.032579, 0.042427, 0.068357, 0.13715, 0.31882", \
+                        "0.027363, 0.028779, 0.032532, 0.042382, 0.068314, 0.13710, 0.31879", \
+                        "0.027465, 0.028875, 0.032621, 0.042468, 0.068417, 0.13722, 0.31891", \
+                        "0.028349, 0.029743, 0.033455, 0.043280, 0.069254, 0.13809, 0.31983", \
+                        "0.032034, 0.033403, 0.037052, 0.046810, 0.072778, 0.14168, 0.32350", \
+                        "0.041166, 0.042483, 0.046029, 0.055629, 0.081489, 0.15038, 0.33238", \
+                        "0.059558, 0.060834, 0.064293, 0.073719, 0.099297, 0.16804, 0.35026");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042213, 0.040937, 0.037536, 0.028188, 0.0026503, -0.066084, -0.24976", \
-                        "0.041676, 0.040401, 0.036993, 0.027651, 0.0021071, -0.066612, -0.25029", \
-                        "0.040995, 0.039717, 0.036302, 0.026953, 0.0014124, -0.067314, -0.25098", \
-                        "0.040367, 0.039082, 0.035646, 0.026300, 0.00074255, -0.067956, -0.25163", \
-                        "0.039913, 0.038638, 0.035204, 0.025844, 0.00028402, -0.068421, -0.25209", \
-                        "0.041340, 0.040057, 0.036614, 0.027240, 0.0016966, -0.067001, -0.25067", \
-                        "0.045040, 0.043751, 0.040299, 0.030918, 0.0053843, -0.063290, -0.24695");
+                    values ("0.038163, 0.036876, 0.033429, 0.024024, -0.0015723, -0.070304, -0.25399", \
+                        "0.037682, 0.036398, 0.032950, 0.023544, -0.0020411, -0.070777, -0.25446", \
+                        "0.037059, 0.035774, 0.032321, 0.022910, -0.0026798, -0.071407, -0.25509", \
+                        "0.036468, 0.035177, 0.031713, 0.022297, -0.0032937, -0.072017, -0.25569", \
+                        "0.036072, 0.034776, 0.031313, 0.021891, -0.0037052, -0.072430, -0.25610", \
+                        "0.037389, 0.036086, 0.032626, 0.023194, -0.0023892, -0.071100, -0.25478", \
+                        "0.040533, 0.039232, 0.035768, 0.026335, 0.00075304, -0.067953, -0.25161");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11054, 0.12564, 0.16366, 0.26077, 0.51426, 1.1864, 2.9785", \
-                        "0.11711, 0.13223, 0.17023, 0.26730, 0.52085, 1.1930, 2.9851", \
-                        "0.13297, 0.14807, 0.18595, 0.28295, 0.53655, 1.2088, 3.0010", \
-                        "0.17172, 0.18662, 0.22412, 0.32077, 0.57448, 1.2471, 3.0396", \
-                        "0.26396, 0.27843, 0.31528, 0.41107, 0.66449, 1.3376, 3.1306", \
-                        "0.46434, 0.47929, 0.51552, 0.60966, 0.86154, 1.5342, 3.3276", \
-                        "0.88787, 0.90451, 0.94128, 1.0337, 1.2830, 1.9535, 3.7461");
+                    values ("0.12032, 0.13571, 0.17478, 0.27583, 0.54049, 1.2430, 3.1169", \
+                        "0.12703, 0.14243, 0.18148, 0.28256, 0.54725, 1.2498, 3.1237", \
+                        "0.14288, 0.15823, 0.19720, 0.29835, 0.56311, 1.2657, 3.1396", \
+                        "0.18127, 0.19649, 0.23518, 0.33603, 0.60108, 1.3041, 3.1782", \
+                        "0.27287, 0.28778, 0.32583, 0.42602, 0.69092, 1.3945, 3.2691", \
+                        "0.47047, 0.48544, 0.52289, 0.62163, 0.88527, 1.5885, 3.4634", \
+                        "0.88090, 0.89672, 0.93406, 1.0311, 1.2925, 1.9939, 3.8684");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.35366, 0.36154, 0.37864, 0.41294, 0.48255, 0.64328, 1.0613", \
-                        "0.35738, 0.36521, 0.38232, 0.41665, 0.48627, 0.64701, 1.0651", \
-                        "0.36914, 0.37697, 0.39405, 0.42836, 0.49801, 0.65875, 1.0768", \
-                        "0.40217, 0.40999, 0.42707, 0.46127, 0.53098, 0.69174, 1.1098", \
-                        "0.48500, 0.49279, 0.50984, 0.54405, 0.61363, 0.77438, 1.1924", \
-                        "0.66642, 0.67423, 0.69124, 0.72548, 0.79510, 0.95574, 1.3738", \
-                        "0.97756, 0.98545, 1.0025, 1.0369, 1.1066, 1.2677, 1.6856");
+                    values ("0.35161, 0.35935, 0.37667, 0.41232, 0.48652, 0.66084, 1.1161", \
+                        "0.35526, 0.36302, 0.38033, 0.41599, 0.49025, 0.66456, 1.1198", \
+                        "0.36686, 0.37465, 0.39195, 0.42761, 0.50186, 0.67621, 1.1315", \
+                        "0.39956, 0.40734, 0.42458, 0.46020, 0.53446, 0.70882, 1.1642", \
+                        "0.48164, 0.48938, 0.50664, 0.54222, 0.61639, 0.79069, 1.2461", \
+                        "0.65750, 0.66522, 0.68250, 0.71807, 0.79230, 0.96657, 1.4218", \
+                        "0.95417, 0.96196, 0.97923, 1.0149, 1.0894, 1.2640, 1.7193");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066010, 0.084063, 0.13252, 0.26415, 0.62065, 1.5739, 4.1192", \
-                        "0.066129, 0.084086, 0.13253, 0.26433, 0.62063, 1.5738, 4.1193", \
-                        "0.066136, 0.084114, 0.13255, 0.26434, 0.62069, 1.5737, 4.1192", \
-                        "0.066167, 0.084140, 0.13247, 0.26438, 0.62058, 1.5738, 4.1193", \
-                        "0.067495, 0.084783, 0.13264, 0.26447, 0.62068, 1.5738, 4.1193", \
-                        "0.077480, 0.092246, 0.13559, 0.26487, 0.62057, 1.5738, 4.1194", \
-                        "0.089883, 0.10324, 0.14202, 0.26585, 0.62099, 1.5739, 4.1194");
+                    values ("0.077100, 0.095967, 0.14732, 0.28670, 0.66204, 1.6649, 4.3431", \
+                        "0.077091, 0.095872, 0.14719, 0.28674, 0.66204, 1.6649, 4.3431", \
+                        "0.077085, 0.095935, 0.14727, 0.28665, 0.66201, 1.6649, 4.3431", \
+                        "0.077079, 0.095980, 0.14734, 0.28681, 0.66200, 1.6649, 4.3430", \
+                        "0.077945, 0.096402, 0.14759, 0.28668, 0.66199, 1.6648, 4.3431", \
+                        "0.085225, 0.10150, 0.14961, 0.28691, 0.66214, 1.6649, 4.3431", \
+                        "0.096317, 0.11091, 0.15440, 0.28823, 0.66252, 1.6650, 4.3432");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034323, 0.039637, 0.052069, 0.081076, 0.15329, 0.35328, 0.91000", \
-                        "0.034341, 0.039596, 0.052122, 0.081038, 0.15330, 0.35328, 0.91000", \
-                        "0.034349, 0.039653, 0.052136, 0.081128, 0.15330, 0.35329, 0.90995", \
-                        "0.034344, 0.039617, 0.052144, 0.081136, 0.15331, 0.35326, 0.90985", \
-                        "0.034357, 0.039672, 0.052110, 0.081130, 0.15331, 0.35319, 0.90991", \
-                        "0.034331, 0.039632, 0.052195, 0.081093, 0.15331, 0.35328, 0.90992", \
-                        "0.034506, 0.039786, 0.052378, 0.081381, 0.15363, 0.35360, 0.91011");
+                    values ("0.038145, 0.043640, 0.057125, 0.089111, 0.17055, 0.39585, 1.0187", \
+                        "0.038147, 0.043641, 0.057132, 0.089116, 0.17067, 0.39581, 1.0183", \
+                        "0.038119, 0.043664, 0.057125, 0.089158, 0.17065, 0.39590, 1.0189", \
+                        "0.038106, 0.043649, 0.057137, 0.089133, 0.17054, 0.39591, 1.0190", \
+                        "0.038136, 0.043650, 0.057143, 0.089145, 0.17067, 0.39579, 1.0193", \
+                        "0.038145, 0.043657, 0.057140, 0.089149, 0.17059, 0.39589, 1.0192", \
+                        "0.038310, 0.043812, 0.057348, 0.089379, 0.17103, 0.39658, 1.0196");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068971, 0.082954, 0.11932, 0.21441, 0.46628, 1.1375, 2.9291", \
-                        "0.072496, 0.086534, 0.12315, 0.21876, 0.47112, 1.1426, 2.9344", \
-                        "0.081888, 0.095742, 0.13218, 0.22808, 0.48104, 1.1530, 2.9450", \
-                        "0.10159, 0.11579, 0.15198, 0.24758, 0.50087, 1.1735, 2.9660", \
-                        "0.13074, 0.14972, 0.19394, 0.29298, 0.54590, 1.2189, 3.0122", \
-                        "0.18136, 0.20667, 0.26467, 0.38883, 0.65345, 1.3252, 3.1182", \
-                        "0.28398, 0.31738, 0.39363, 0.55535, 0.88421, 1.5784, 3.3672");
+                    values ("0.078973, 0.093704, 0.13184, 0.23140, 0.49489, 1.1968, 3.0704", \
+                        "0.082377, 0.097165, 0.13560, 0.23581, 0.49969, 1.2018, 3.0756", \
+                        "0.091502, 0.10609, 0.14449, 0.24504, 0.50961, 1.2122, 3.0861", \
+                        "0.11128, 0.12588, 0.16395, 0.26421, 0.52927, 1.2326, 3.1069", \
+                        "0.14267, 0.16165, 0.20664, 0.30905, 0.57383, 1.2777, 3.1527", \
+                        "0.19761, 0.22235, 0.28009, 0.40635, 0.68033, 1.3830, 3.2581", \
+                        "0.30712, 0.33929, 0.41429, 0.57686, 0.91322, 1.6342, 3.5051");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019995, 0.023553, 0.032504, 0.055233, 0.11441, 0.27122, 0.68914", \
-                        "0.024557, 0.028053, 0.036989, 0.059730, 0.11892, 0.27573, 0.69367", \
-                        "0.034543, 0.038644, 0.047799, 0.070424, 0.12960, 0.28641, 0.70436", \
-                        "0.047283, 0.053532, 0.067517, 0.095380, 0.15461, 0.31129, 0.72917", \
-                        "0.059915, 0.069404, 0.090856, 0.13386, 0.21190, 0.36917, 0.78672", \
-                        "0.064810, 0.079082, 0.11152, 0.17734, 0.29765, 0.50274, 0.92008", \
-                        "0.041232, 0.062483, 0.11106, 0.21058, 0.39429, 0.70994, 1.2308");
+                    values ("0.023320, 0.027201, 0.037018, 0.061944, 0.12680, 0.29852, 0.75551", \
+                        "0.027785, 0.031642, 0.041453, 0.066411, 0.13131, 0.30302, 0.76014", \
+                        "0.038414, 0.042575, 0.052193, 0.077060, 0.14198, 0.31370, 0.77071", \
+                        "0.053145, 0.059424, 0.073611, 0.10226, 0.16690, 0.33852, 0.79556", \
+                        "0.068948, 0.078419, 0.10003, 0.14396, 0.22473, 0.39600, 0.85276", \
+                        "0.078648, 0.092780, 0.12526, 0.19217, 0.31616, 0.52960, 0.98521", \
+                        "0.062134, 0.083033, 0.13141, 0.23216, 0.42088, 0.74832, 1.2933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060599, 0.079365, 0.12963, 0.26357, 0.62055, 1.5738, 4.1193", \
-                        "0.060667, 0.079527, 0.12981, 0.26365, 0.62050, 1.5737, 4.1192", \
-                        "0.060779, 0.079436, 0.12961, 0.26345, 0.62059, 1.5739, 4.1192", \
-                        "0.066689, 0.083681, 0.13095, 0.26368, 0.62059, 1.5738, 4.1191", \
-                        "0.091559, 0.10836, 0.14993, 0.27011, 0.62055, 1.5738, 4.1192", \
-                        "0.13523, 0.15479, 0.20350, 0.31941, 0.63686, 1.5738, 4.1192", \
-                        "0.20513, 0.22894, 0.28902, 0.42975, 0.74597, 1.6040, 4.1193");
+                    values ("0.072882, 0.092689, 0.14567, 0.28641, 0.66194, 1.6648, 4.3430", \
+                        "0.072837, 0.092767, 0.14576, 0.28646, 0.66201, 1.6648, 4.3430", \
+                        "0.072842, 0.092692, 0.14567, 0.28631, 0.66195, 1.6648, 4.3431", \
+                        "0.077694, 0.095774, 0.14598, 0.28644, 0.66200, 1.6648, 4.3430", \
+                        "0.10326, 0.12062, 0.16367, 0.29190, 0.66199, 1.6649, 4.3430", \
+                        "0.14865, 0.16823, 0.21857, 0.33885, 0.67639, 1.6648, 4.3432", \
+                        "0.22348, 0.24702, 0.30717, 0.45149, 0.78132, 1.6911, 4.3430");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016817, 0.021032, 0.032126, 0.061467, 0.14003, 0.35007, 0.91075", \
-                        "0.016838, 0.020895, 0.031966, 0.061434, 0.14004, 0.34992, 0.91081", \
-                        "0.022339, 0.025291, 0.034315, 0.061553, 0.14004, 0.35007, 0.91051", \
-                        "0.035208, 0.039549, 0.049442, 0.071419, 0.14119, 0.34992, 0.91079", \
-                        "0.058100, 0.064546, 0.078991, 0.10816, 0.16640, 0.35211, 0.91073", \
-                        "0.099435, 0.10914, 0.13085, 0.17378, 0.25321, 0.40816, 0.91317", \
-                        "0.17598, 0.19189, 0.22541, 0.28972, 0.40630, 0.61102, 1.0255");
+                    values ("0.021171, 0.025886, 0.038378, 0.071595, 0.16029, 0.39627, 1.0255", \
+                        "0.020904, 0.025535, 0.038260, 0.071597, 0.16023, 0.39625, 1.0262", \
+                        "0.025625, 0.029210, 0.039952, 0.071531, 0.16032, 0.39628, 1.0254", \
+                        "0.039870, 0.044277, 0.054705, 0.080047, 0.16091, 0.39663, 1.0260", \
+                        "0.064832, 0.071272, 0.086058, 0.11672, 0.18338, 0.39754, 1.0262", \
+                        "0.10979, 0.11966, 0.14096, 0.18507, 0.26956, 0.44743, 1.0269", \
+                        "0.19238, 0.20732, 0.24075, 0.30595, 0.42668, 0.64716, 1.1251");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010917, 0.012338, 0.016060, 0.025796, 0.051624, 0.12039, 0.30286", \
-                        "0.010719, 0.012147, 0.015892, 0.025691, 0.051570, 0.12038, 0.30285", \
-                        "0.010563, 0.011961, 0.015687, 0.025538, 0.051468, 0.12036, 0.30290", \
-                        "0.010450, 0.011841, 0.015533, 0.025321, 0.051301, 0.12024, 0.30283", \
-                        "0.010514, 0.011871, 0.015503, 0.025211, 0.051120, 0.12010, 0.30281", \
-                        "0.011720, 0.012957, 0.016364, 0.025765, 0.051343, 0.12009, 0.30286", \
-                        "0.016071, 0.017105, 0.020108, 0.028829, 0.053479, 0.12125, 0.30354");
+                    values ("0.012207, 0.013629, 0.017333, 0.027055, 0.052866, 0.12159, 0.30329", \
+                        "0.012012, 0.013442, 0.017180, 0.026962, 0.052822, 0.12158, 0.30329", \
+                        "0.011841, 0.013252, 0.016982, 0.026804, 0.052733, 0.12154, 0.30329", \
+                        "0.011713, 0.013105, 0.016801, 0.026602, 0.052578, 0.12146, 0.30329", \
+                        "0.011752, 0.013111, 0.016749, 0.026466, 0.052395, 0.12133, 0.30331", \
+                        "0.012929, 0.014158, 0.017567, 0.026970, 0.052578, 0.12132, 0.30343", \
+                        "0.017193, 0.018230, 0.021227, 0.029937, 0.054608, 0.12241, 0.30421");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00079502, -0.00054568, -0.0041494, -0.013791, -0.039562, -0.10831, -0.29198", \
-                        "0.00067016, -0.00067380, -0.0042596, -0.013877, -0.039620, -0.10841, -0.29205", \
-                        "0.00051778, -0.00080832, -0.0043725, -0.013964, -0.039679, -0.10844, -0.29210", \
-                        "0.00045011, -0.00087844, -0.0044449, -0.014025, -0.039713, -0.10846, -0.29212", \
-                        "0.00079376, -0.00058746, -0.0042415, -0.013911, -0.039663, -0.10843, -0.29211", \
-                        "0.0023647, 0.00088123, -0.0029859, -0.013001, -0.039111, -0.10813, -0.29196", \
-                        "0.0069604, 0.0053365, 0.0011432, -0.0095454, -0.036654, -0.10666, -0.29117");
+                    values ("0.00077068, -0.00057592, -0.0041792, -0.013816, -0.039564, -0.10834, -0.29201", \
+                        "0.00064323, -0.00069414, -0.0042825, -0.013903, -0.039642, -0.10841, -0.29208", \
+                        "0.00050019, -0.00082721, -0.0043945, -0.013988, -0.039705, -0.10846, -0.29213", \
+                        "0.00042751, -0.00090486, -0.0044728, -0.014050, -0.039748, -0.10849, -0.29215", \
+                        "0.00072433, -0.00065013, -0.0042964, -0.013954, -0.039699, -0.10847, -0.29214", \
+                        "0.0021929, 0.00072078, -0.0031224, -0.013108, -0.039184, -0.10819, -0.29200", \
+                        "0.0065916, 0.0049883, 0.00082071, -0.0098144, -0.036853, -0.10679, -0.29124");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068971, 0.082954, 0.11932, 0.21441, 0.46628, 1.1375, 2.9291", \
-                        "0.072496, 0.086534, 0.12315, 0.21876, 0.47112, 1.1426, 2.9344", \
-                        "0.081888, 0.095742, 0.13218, 0.22808, 0.48104, 1.1530, 2.9450", \
-                        "0.10159, 0.11579, 0.15198, 0.24758, 0.50087, 1.1735, 2.9660", \
-                        "0.13074, 0.14972, 0.19394, 0.29298, 0.54590, 1.2189, 3.0122", \
-                        "0.18136, 0.20667, 0.26467, 0.38883, 0.65345, 1.3252, 3.1182", \
-                        "0.28398, 0.31738, 0.39363, 0.55535, 0.88421, 1.5784, 3.3672");
+                    values ("0.078973, 0.093704, 0.13184, 0.23140, 0.49489, 1.1968, 3.0704", \
+                        "0.082377, 0.097165, 0.13560, 0.23581, 0.49969, 1.2018, 3.0756", \
+                        "0.091502, 0.10609, 0.14449, 0.24504, 0.50961, 1.2122, 3.0861", \
+                        "0.11128, 0.12588, 0.16395, 0.26421, 0.52927, 1.2326, 3.1069", \
+                        "0.14267, 0.16165, 0.20664, 0.30905, 0.57383, 1.2777, 3.1527", \
+                        "0.19761, 0.22235, 0.28009, 0.40635, 0.68033, 1.3830, 3.2581", \
+                        "0.30712, 0.33929, 0.41429, 0.57686, 0.91322, 1.6342, 3.5051");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019995, 0.023553, 0.032504, 0.055233, 0.11441, 0.27122, 0.68914", \
-                        "0.024557, 0.028053, 0.036989, 0.059730, 0.11892, 0.27573, 0.69367", \
-                        "0.034543, 0.038644, 0.047799, 0.070424, 0.12960, 0.28641, 0.70436", \
-                        "0.047283, 0.053532, 0.067517, 0.095380, 0.15461, 0.31129, 0.72917", \
-                        "0.059915, 0.069404, 0.090856, 0.13386, 0.21190, 0.36917, 0.78672", \
-                        "0.064810, 0.079082, 0.11152, 0.17734, 0.29765, 0.50274, 0.92008", \
-                        "0.041232, 0.062483, 0.11106, 0.21058, 0.39429, 0.70994, 1.2308");
+                    values ("0.023320, 0.027201, 0.037018, 0.061944, 0.12680, 0.29852, 0.75551", \
+                        "0.027785, 0.031642, 0.041453, 0.066411, 0.13131, 0.30302, 0.76014", \
+                        "0.038414, 0.042575, 0.052193, 0.077060, 0.14198, 0.31370, 0.77071", \
+                        "0.053145, 0.059424, 0.073611, 0.10226, 0.16690, 0.33852, 0.79556", \
+                        "0.068948, 0.078419, 0.10003, 0.14396, 0.22473, 0.39600, 0.85276", \
+                        "0.078648, 0.092780, 0.12526, 0.19217, 0.31616, 0.52960, 0.98521", \
+                        "0.062134, 0.083033, 0.13141, 0.23216, 0.42088, 0.74832, 1.2933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060599, 0.079365, 0.12963, 0.26357, 0.62055, 1.5738, 4.1193", \
-                        "0.060667, 0.079527, 0.12981, 0.26365, 0.62050, 1.5737, 4.1192", \
-                        "0.060779, 0.079436, 0.12961, 0.26345, 0.62059, 1.5739, 4.1192", \
-                        "0.066689, 0.083681, 0.13095, 0.26368, 0.62059, 1.5738, 4.1191", \
-                        "0.091559, 0.10836, 0.14993, 0.27011, 0.62055, 1.5738, 4.1192", \
-                        "0.13523, 0.15479, 0.20350, 0.31941, 0.63686, 1.5738, 4.1192", \
-                        "0.20513, 0.22894, 0.28902, 0.42975, 0.74597, 1.6040, 4.1193");
+                    values ("0.072882, 0.092689, 0.14567, 0.28641, 0.66194, 1.6648, 4.3430", \
+                        "0.072837, 0.092767, 0.14576, 0.28646, 0.66201, 1.6648, 4.3430", \
+                        "0.072842, 0.092692, 0.14567, 0.28631, 0.66195, 1.6648, 4.3431", \
+                        "0.077694, 0.095774, 0.14598, 0.28644, 0.66200, 1.6648, 4.3430", \
+                        "0.10326, 0.12062, 0.16367, 0.29190, 0.66199, 1.6649, 4.3430", \
+                        "0.14865, 0.16823, 0.21857, 0.33885, 0.67639, 1.6648, 4.3432", \
+                        "0.22348, 0.24702, 0.30717, 0.45149, 0.78132, 1.6911, 4.3430");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016817, 0.021032, 0.032126, 0.061467, 0.14003, 0.35007, 0.91075", \
-                        "0.016838, 0.020895, 0.031966, 0.061434, 0.14004, 0.34992, 0.91081", \
-                        "0.022339, 0.025291, 0.034315, 0.061553, 0.14004, 0.35007, 0.91051", \
-                        "0.035208, 0.039549, 0.049442, 0.071419, 0.14119, 0.34992, 0.91079", \
-                        "0.058100, 0.064546, 0.078991, 0.10816, 0.16640, 0.35211, 0.91073", \
-                        "0.099435, 0.10914, 0.13085, 0.17378, 0.25321, 0.40816, 0.91317", \
-                        "0.17598, 0.19189, 0.22541, 0.28972, 0.40630, 0.61102, 1.0255");
+                    values ("0.021171, 0.025886, 0.038378, 0.071595, 0.16029, 0.39627, 1.0255", \
+                        "0.020904, 0.025535, 0.038260, 0.071597, 0.16023, 0.39625, 1.0262", \
+                        "0.025625, 0.029210, 0.039952, 0.071531, 0.16032, 0.39628, 1.0254", \
+                        "0.039870, 0.044277, 0.054705, 0.080047, 0.16091, 0.39663, 1.0260", \
+                        "0.064832, 0.071272, 0.086058, 0.11672, 0.18338, 0.39754, 1.0262", \
+                        "0.10979, 0.11966, 0.14096, 0.18507, 0.26956, 0.44743, 1.0269", \
+                        "0.19238, 0.20732, 0.24075, 0.30595, 0.42668, 0.64716, 1.1251");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v40") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0047210;
-            rise_capacitance : 0.0047209;
-            fall_capacitance : 0.0047211;
+            capacitance : 0.0047630;
+            rise_capacitance : 0.0047624;
+            fall_capacitance : 0.0047636;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v40") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022491;
-            rise_capacitance : 0.0022439;
-            fall_capacitance : 0.0022543;
+            capacitance : 0.0023604;
+            rise_capacitance : 0.0023566;
+            fall_capacitance : 0.0023642;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.062750;
+            max_capacitance : 0.057572;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.089101, 0.10413, 0.14211, 0.23891, 0.49183, 1.1635, 2.9554", \
-                        "0.095008, 0.11000, 0.14790, 0.24471, 0.49771, 1.1694, 2.9613", \
-                        "0.10895, 0.12380, 0.16150, 0.25834, 0.51160, 1.1836, 2.9757", \
-                        "0.14108, 0.15563, 0.19291, 0.28954, 0.54325, 1.2158, 3.0082", \
-                        "0.20617, 0.22056, 0.25731, 0.35312, 0.60671, 1.2797, 3.0726", \
-                        "0.33551, 0.35028, 0.38660, 0.48120, 0.73353, 1.4064, 3.1997", \
-                        "0.60251, 0.61873, 0.65518, 0.74787, 0.99769, 1.6687, 3.4616");
+                    values ("0.098491, 0.11384, 0.15285, 0.25358, 0.51776, 1.2199, 3.0936", \
+                        "0.10441, 0.11978, 0.15879, 0.25952, 0.52376, 1.2260, 3.0997", \
+                        "0.11825, 0.13353, 0.17240, 0.27334, 0.53780, 1.2402, 3.1140", \
+                        "0.15024, 0.16523, 0.20382, 0.30473, 0.56977, 1.2727, 3.1467", \
+                        "0.21543, 0.23028, 0.26836, 0.36862, 0.63362, 1.3371, 3.2116", \
+                        "0.34378, 0.35863, 0.39618, 0.49536, 0.75937, 1.4628, 3.3377", \
+                        "0.60166, 0.61725, 0.65446, 0.75184, 1.0138, 1.7158, 3.5905");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.27700, 0.28483, 0.30191, 0.33614, 0.40569, 0.56641, 0.98451", \
-                        "0.27949, 0.28729, 0.30439, 0.33861, 0.40820, 0.56895, 0.98699", \
-                        "0.29004, 0.29785, 0.31489, 0.34910, 0.41866, 0.57941, 0.99751", \
-                        "0.32093, 0.32871, 0.34572, 0.37987, 0.44951, 0.61025, 1.0283", \
-                        "0.39336, 0.40116, 0.41816, 0.45232, 0.52186, 0.68264, 1.1008", \
-                        "0.51620, 0.52401, 0.54111, 0.57535, 0.64498, 0.80574, 1.2239", \
-                        "0.70455, 0.71235, 0.72939, 0.76366, 0.83342, 0.99453, 1.4132");
+                    values ("0.28182, 0.28958, 0.30687, 0.34247, 0.41666, 0.59097, 1.0463", \
+                        "0.28413, 0.29195, 0.30925, 0.34486, 0.41906, 0.59334, 1.0487", \
+                        "0.29439, 0.30213, 0.31940, 0.35501, 0.42920, 0.60359, 1.0588", \
+                        "0.32466, 0.33238, 0.34964, 0.38521, 0.45942, 0.63382, 1.0891", \
+                        "0.39506, 0.40282, 0.42005, 0.45559, 0.52977, 0.70413, 1.1595", \
+                        "0.51171, 0.51947, 0.53679, 0.57250, 0.64673, 0.82104, 1.2764", \
+                        "0.68950, 0.69725, 0.71456, 0.75023, 0.82463, 0.99948, 1.4556");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063218, 0.081709, 0.13125, 0.26381, 0.62042, 1.5737, 4.1190", \
-                        "0.063223, 0.081843, 0.13126, 0.26389, 0.62044, 1.5737, 4.1191", \
-                        "0.063305, 0.081765, 0.13130, 0.26381, 0.62045, 1.5736, 4.1191", \
-                        "0.063465, 0.082002, 0.13114, 0.26399, 0.62051, 1.5737, 4.1191", \
-                        "0.066369, 0.083857, 0.13188, 0.26386, 0.62055, 1.5737, 4.1192", \
-                        "0.075381, 0.090648, 0.13492, 0.26464, 0.62072, 1.5737, 4.1191", \
-                        "0.087885, 0.10128, 0.14053, 0.26580, 0.62131, 1.5740, 4.1190");
+                    values ("0.074759, 0.094120, 0.14638, 0.28644, 0.66180, 1.6648, 4.3430", \
+                        "0.074715, 0.094159, 0.14627, 0.28649, 0.66187, 1.6648, 4.3429", \
+                        "0.074747, 0.093968, 0.14625, 0.28652, 0.66177, 1.6647, 4.3430", \
+                        "0.074866, 0.094198, 0.14640, 0.28653, 0.66194, 1.6648, 4.3430", \
+                        "0.076931, 0.095756, 0.14701, 0.28662, 0.66190, 1.6647, 4.3429", \
+                        "0.083364, 0.10027, 0.14883, 0.28725, 0.66214, 1.6648, 4.3430", \
+                        "0.094114, 0.10901, 0.15329, 0.28798, 0.66237, 1.6649, 4.3431");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034204, 0.039478, 0.051956, 0.080956, 0.15324, 0.35320, 0.90990", \
-                        "0.034227, 0.039527, 0.052043, 0.081017, 0.15327, 0.35329, 0.90999", \
-                        "0.034238, 0.039543, 0.052060, 0.080986, 0.15325, 0.35326, 0.90999", \
-                        "0.034215, 0.039551, 0.052067, 0.081086, 0.15333, 0.35327, 0.90986", \
-                        "0.034251, 0.039559, 0.052083, 0.081032, 0.15326, 0.35328, 0.90993", \
-                        "0.034485, 0.039784, 0.052386, 0.081323, 0.15341, 0.35339, 0.90985", \
-                        "0.034421, 0.039711, 0.052312, 0.081311, 0.15368, 0.35413, 0.91067");
+                    values ("0.038079, 0.043597, 0.057059, 0.089090, 0.17067, 0.39585, 1.0190", \
+                        "0.038063, 0.043591, 0.057073, 0.089100, 0.17064, 0.39591, 1.0184", \
+                        "0.038090, 0.043590, 0.057086, 0.089112, 0.17063, 0.39604, 1.0191", \
+                        "0.038093, 0.043595, 0.057105, 0.089120, 0.17059, 0.39605, 1.0185", \
+                        "0.038081, 0.043578, 0.057083, 0.089126, 0.17065, 0.39588, 1.0189", \
+                        "0.038312, 0.043963, 0.057459, 0.089444, 0.17078, 0.39597, 1.0188", \
+                        "0.038306, 0.043827, 0.057354, 0.089467, 0.17100, 0.39686, 1.0203");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028204, 0.029679, 0.033506, 0.043389, 0.069312, 0.13815, 0.32063", \
-                        "0.028163, 0.029626, 0.033452, 0.043341, 0.069271, 0.13811, 0.32062", \
-                        "0.028348, 0.029793, 0.033592, 0.043476, 0.069443, 0.13832, 0.32083", \
-                        "0.029525, 0.030939, 0.034685, 0.044552, 0.070569, 0.13950, 0.32204", \
-                        "0.033259, 0.034620, 0.038290, 0.048075, 0.074076, 0.14307, 0.32571", \
-                        "0.042044, 0.043340, 0.046887, 0.056514, 0.082402, 0.15139, 0.33420", \
-                        "0.061064, 0.062317, 0.065733, 0.075161, 0.10075, 0.16957, 0.35259");
+                    values ("0.025692, 0.027146, 0.030923, 0.040738, 0.066615, 0.13537, 0.31706", \
+                        "0.025647, 0.027093, 0.030871, 0.040693, 0.066575, 0.13533, 0.31702", \
+                        "0.025816, 0.027250, 0.031015, 0.040853, 0.066766, 0.13554, 0.31725", \
+                        "0.026947, 0.028353, 0.032090, 0.041918, 0.067883, 0.13672, 0.31847", \
+                        "0.030411, 0.031778, 0.035436, 0.045211, 0.071183, 0.14008, 0.32195", \
+                        "0.038376, 0.039690, 0.043257, 0.052907, 0.078782, 0.14771, 0.32979", \
+                        "0.055058, 0.056340, 0.059808, 0.069273, 0.094911, 0.16371, 0.34615");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042205, 0.040926, 0.037526, 0.028166, 0.0026078, -0.066139, -0.24979", \
-                        "0.041407, 0.040133, 0.036737, 0.027374, 0.0018168, -0.066902, -0.25061", \
-                        "0.040571, 0.039308, 0.035883, 0.026518, 0.00094431, -0.067756, -0.25143", \
-                        "0.039921, 0.038638, 0.035224, 0.025846, 0.00028320, -0.068424, -0.25209", \
-                        "0.040160, 0.038880, 0.035453, 0.026069, 0.00050307, -0.068191, -0.25187", \
-                        "0.041714, 0.040437, 0.036995, 0.027603, 0.0020524, -0.066645, -0.25031", \
-                        "0.045172, 0.043898, 0.040440, 0.031051, 0.0055077, -0.063181, -0.24683");
+                    values ("0.038573, 0.037293, 0.033851, 0.024437, -0.0011691, -0.069905, -0.25359", \
+                        "0.037871, 0.036591, 0.033147, 0.023732, -0.0018716, -0.070602, -0.25428", \
+                        "0.037097, 0.035806, 0.032354, 0.022933, -0.0026690, -0.071393, -0.25506", \
+                        "0.036462, 0.035168, 0.031705, 0.022284, -0.0033164, -0.072038, -0.25571", \
+                        "0.036717, 0.035425, 0.031958, 0.022524, -0.0030765, -0.071796, -0.25546", \
+                        "0.037996, 0.036696, 0.033222, 0.023788, -0.0018178, -0.070529, -0.25419", \
+                        "0.040927, 0.039626, 0.036153, 0.026711, 0.0011128, -0.067581, -0.25125");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.089101, 0.10413, 0.14211, 0.23891, 0.49183, 1.1635, 2.9554", \
-                        "0.095008, 0.11000, 0.14790, 0.24471, 0.49771, 1.1694, 2.9613", \
-                        "0.10895, 0.12380, 0.16150, 0.25834, 0.51160, 1.1836, 2.9757", \
-                        "0.14108, 0.15563, 0.19291, 0.28954, 0.54325, 1.2158, 3.0082", \
-                        "0.20617, 0.22056, 0.25731, 0.35312, 0.60671, 1.2797, 3.0726", \
-                        "0.33551, 0.35028, 0.38660, 0.48120, 0.73353, 1.4064, 3.1997", \
-                        "0.60251, 0.61873, 0.65518, 0.74787, 0.99769, 1.6687, 3.4616");
+                    values ("0.098491, 0.11384, 0.15285, 0.25358, 0.51776, 1.2199, 3.0936", \
+                        "0.10441, 0.11978, 0.15879, 0.25952, 0.52376, 1.2260, 3.0997", \
+                        "0.11825, 0.13353, 0.17240, 0.27334, 0.53780, 1.2402, 3.1140", \
+                        "0.15024, 0.16523, 0.20382, 0.30473, 0.56977, 1.2727, 3.1467", \
+                        "0.21543, 0.23028, 0.26836, 0.36862, 0.63362, 1.3371, 3.2116", \
+                        "0.34378, 0.35863, 0.39618, 0.49536, 0.75937, 1.4628, 3.3377", \
+                        "0.60166, 0.61725, 0.65446, 0.75184, 1.0138, 1.7158, 3.5905");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.27700, 0.28483, 0.30191, 0.33614, 0.40569, 0.56641, 0.98451", \
-                        "0.27949, 0.28729, 0.30439, 0.33861, 0.40820, 0.56895, 0.98699", \
-                        "0.29004, 0.29785, 0.31489, 0.34910, 0.41866, 0.57941, 0.99751", \
-                        "0.32093, 0.32871, 0.34572, 0.37987, 0.44951, 0.61025, 1.0283", \
-                        "0.39336, 0.40116, 0.41816, 0.45232, 0.52186, 0.68264, 1.1008", \
-                        "0.51620, 0.52401, 0.54111, 0.57535, 0.64498, 0.80574, 1.2239", \
-                        "0.70455, 0.71235, 0.72939, 0.76366, 0.83342, 0.99453, 1.4132");
+                    values ("0.28182, 0.28958, 0.30687, 0.34247, 0.41666, 0.59097, 1.0463", \
+                        "0.28413, 0.29195, 0.30925, 0.34486, 0.41906, 0.59334, 1.0487", \
+                        "0.29439, 0.30213, 0.31940, 0.35501, 0.42920, 0.60359, 1.0588", \
+                        "0.32466, 0.33238, 0.34964, 0.38521, 0.45942, 0.63382, 1.0891", \
+                        "0.39506, 0.40282, 0.42005, 0.45559, 0.52977, 0.70413, 1.1595", \
+                        "0.51171, 0.51947, 0.53679, 0.57250, 0.64673, 0.82104, 1.2764", \
+                        "0.68950, 0.69725, 0.71456, 0.75023, 0.82463, 0.99948, 1.4556");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063218, 0.081709, 0.13125, 0.26381, 0.62042, 1.5737, 4.1190", \
-                        "0.063223, 0.081843, 0.13126, 0.26389, 0.62044, 1.5737, 4.1191", \
-                        "0.063305, 0.081765, 0.13130, 0.26381, 0.62045, 1.5736, 4.1191", \
-                        "0.063465, 0.082002, 0.13114, 0.26399, 0.62051, 1.5737, 4.1191", \
-                        "0.066369, 0.083857, 0.13188, 0.26386, 0.62055, 1.5737, 4.1192", \
-                        "0.075381, 0.090648, 0.13492, 0.26464, 0.62072, 1.5737, 4.1191", \
-                        "0.087885, 0.10128, 0.14053, 0.26580, 0.62131, 1.5740, 4.1190");
+                    values ("0.074759, 0.094120, 0.14638, 0.28644, 0.66180, 1.6648, 4.3430", \
+                        "0.074715, 0.094159, 0.14627, 0.28649, 0.66187, 1.6648, 4.3429", \
+                        "0.074747, 0.093968, 0.14625, 0.28652, 0.66177, 1.6647, 4.3430", \
+                        "0.074866, 0.094198, 0.14640, 0.28653, 0.66194, 1.6648, 4.3430", \
+                        "0.076931, 0.095756, 0.14701, 0.28662, 0.66190, 1.6647, 4.3429", \
+                        "0.083364, 0.10027, 0.14883, 0.28725, 0.66214, 1.6648, 4.3430", \
+                        "0.094114, 0.10901, 0.15329, 0.28798, 0.66237, 1.6649, 4.3431");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034204, 0.039478, 0.051956, 0.080956, 0.15324, 0.35320, 0.90990", \
-                        "0.034227, 0.039527, 0.052043, 0.081017, 0.15327, 0.35329, 0.90999", \
-                        "0.034238, 0.039543, 0.052060, 0.080986, 0.15325, 0.35326, 0.90999", \
-                        "0.034215, 0.039551, 0.052067, 0.081086, 0.15333, 0.35327, 0.90986", \
-                        "0.034251, 0.039559, 0.052083, 0.081032, 0.15326, 0.35328, 0.90993", \
-                        "0.034485, 0.039784, 0.052386, 0.081323, 0.15341, 0.35339, 0.90985", \
-                        "0.034421, 0.039711, 0.052312, 0.081311, 0.15368, 0.35413, 0.91067");
+                    values ("0.038079, 0.043597, 0.057059, 0.089090, 0.17067, 0.39585, 1.0190", \
+                        "0.038063, 0.043591, 0.057073, 0.089100, 0.17064, 0.39591, 1.0184", \
+                        "0.038090, 0.043590, 0.057086, 0.089112, 0.17063, 0.39604, 1.0191", \
+                        "0.038093, 0.043595, 0.057105, 0.089120, 0.17059, 0.39605, 1.0185", \
+                        "0.038081, 0.043578, 0.057083, 0.089126, 0.17065, 0.39588, 1.0189", \
+                        "0.038312, 0.043963, 0.057459, 0.089444, 0.17078, 0.39597, 1.0188", \
+                        "0.038306, 0.043827, 0.057354, 0.089467, 0.17100, 0.39686, 1.0203");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068769, 0.082722, 0.11905, 0.21418, 0.46601, 1.1372, 2.9289", \
-                        "0.072271, 0.086323, 0.12289, 0.21852, 0.47087, 1.1423, 2.9341", \
-                        "0.081769, 0.095518, 0.13193, 0.22785, 0.48081, 1.1528, 2.9449", \
-                        "0.10148, 0.11567, 0.15184, 0.24745, 0.50069, 1.1733, 2.9659", \
-                        "0.13070, 0.14965, 0.19385, 0.29287, 0.54573, 1.2188, 3.0120", \
-                        "0.18134, 0.20664, 0.26462, 0.38876, 0.65335, 1.3251, 3.1181", \
-                        "0.28397, 0.31735, 0.39360, 0.55530, 0.88414, 1.5782, 3.3670");
+                    values ("0.078732, 0.093459, 0.13159, 0.23115, 0.49463, 1.1965, 3.0701", \
+                        "0.082149, 0.096926, 0.13537, 0.23556, 0.49941, 1.2016, 3.0753", \
+                        "0.091280, 0.10591, 0.14426, 0.24479, 0.50938, 1.2120, 3.0859", \
+                        "0.11116, 0.12574, 0.16380, 0.26410, 0.52910, 1.2324, 3.1068", \
+                        "0.14261, 0.16158, 0.20655, 0.30894, 0.57371, 1.2775, 3.1526", \
+                        "0.19759, 0.22232, 0.28005, 0.40629, 0.68024, 1.3829, 3.2580", \
+                        "0.30710, 0.33927, 0.41426, 0.57682, 0.91316, 1.6341, 3.5050");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020021, 0.023578, 0.032533, 0.055253, 0.11442, 0.27122, 0.68910", \
-                        "0.024583, 0.028079, 0.037014, 0.059750, 0.11893, 0.27573, 0.69373", \
-                        "0.034582, 0.038669, 0.047821, 0.070443, 0.12962, 0.28642, 0.70435", \
-                        "0.047307, 0.053563, 0.067538, 0.095395, 0.15462, 0.31130, 0.72917", \
-                        "0.059940, 0.069432, 0.090883, 0.13387, 0.21191, 0.36917, 0.78672", \
-                        "0.064830, 0.079100, 0.11154, 0.17735, 0.29766, 0.50275, 0.92008", \
-                        "0.041235, 0.062479, 0.11107, 0.21059, 0.39430, 0.70994, 1.2309");
+                    values ("0.023343, 0.027226, 0.037040, 0.061958, 0.12680, 0.29851, 0.75553", \
+                        "0.027808, 0.031666, 0.041474, 0.066425, 0.13131, 0.30302, 0.76013", \
+                        "0.038437, 0.042601, 0.052211, 0.077074, 0.14198, 0.31370, 0.77069", \
+                        "0.053165, 0.059443, 0.073632, 0.10227, 0.16690, 0.33852, 0.79554", \
+                        "0.068963, 0.078436, 0.10004, 0.14397, 0.22473, 0.39602, 0.85276", \
+                        "0.078653, 0.092787, 0.12526, 0.19218, 0.31616, 0.52960, 0.98521", \
+                        "0.062121, 0.083028, 0.13141, 0.23216, 0.42089, 0.74832, 1.2933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060444, 0.079271, 0.12963, 0.26343, 0.62048, 1.5737, 4.1191", \
-                        "0.060569, 0.079419, 0.12970, 0.26341, 0.62040, 1.5737, 4.1191", \
-                        "0.060651, 0.079432, 0.12971, 0.26349, 0.62048, 1.5736, 4.1191", \
-                        "0.066503, 0.083540, 0.13083, 0.26354, 0.62044, 1.5737, 4.1190", \
-                        "0.091432, 0.10833, 0.14980, 0.26996, 0.62039, 1.5737, 4.1192", \
-                        "0.13524, 0.15480, 0.20348, 0.31931, 0.63674, 1.5736, 4.1190", \
-                        "0.20519, 0.22896, 0.28900, 0.42968, 0.74589, 1.6038, 4.1192");
+                    values ("0.072769, 0.092622, 0.14556, 0.28633, 0.66189, 1.6647, 4.3430", \
+                        "0.072725, 0.092658, 0.14561, 0.28633, 0.66188, 1.6647, 4.3430", \
+                        "0.072751, 0.092603, 0.14552, 0.28629, 0.66189, 1.6647, 4.3429", \
+                        "0.077600, 0.095786, 0.14578, 0.28629, 0.66190, 1.6647, 4.3429", \
+                        "0.10322, 0.12054, 0.16382, 0.29182, 0.66188, 1.6647, 4.3430", \
+                        "0.14869, 0.16825, 0.21853, 0.33875, 0.67628, 1.6647, 4.3430", \
+                        "0.22354, 0.24703, 0.30716, 0.45143, 0.78123, 1.6910, 4.3429");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016831, 0.021043, 0.032091, 0.061446, 0.14002, 0.35007, 0.91088", \
-                        "0.016833, 0.020876, 0.031974, 0.061400, 0.14001, 0.34995, 0.91084", \
-                        "0.022307, 0.025256, 0.034278, 0.061545, 0.13997, 0.35006, 0.91048", \
-                        "0.035136, 0.039490, 0.049402, 0.071386, 0.14117, 0.34992, 0.91077", \
-                        "0.058009, 0.064471, 0.078942, 0.10813, 0.16638, 0.35212, 0.91072", \
-                        "0.099340, 0.10905, 0.13079, 0.17375, 0.25320, 0.40815, 0.91316", \
-                        "0.17588, 0.19181, 0.22534, 0.28968, 0.40628, 0.61101, 1.0255");
+                    values ("0.021160, 0.025853, 0.038347, 0.071559, 0.16029, 0.39631, 1.0255", \
+                        "0.020866, 0.025492, 0.038226, 0.071560, 0.16016, 0.39629, 1.0262", \
+                        "0.025593, 0.029202, 0.039917, 0.071510, 0.16031, 0.39630, 1.0252", \
+                        "0.039822, 0.044220, 0.054658, 0.080096, 0.16104, 0.39660, 1.0257", \
+                        "0.064765, 0.071209, 0.086030, 0.11670, 0.18333, 0.39745, 1.0262", \
+                        "0.10971, 0.11959, 0.14091, 0.18504, 0.26955, 0.44742, 1.0269", \
+                        "0.19230, 0.20725, 0.24070, 0.30591, 0.42667, 0.64716, 1.1251");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010893, 0.012312, 0.016025, 0.025769, 0.051594, 0.12037, 0.30283", \
-                        "0.010693, 0.012121, 0.015866, 0.025665, 0.051543, 0.12035, 0.30283", \
-                        "0.010537, 0.011945, 0.015671, 0.025496, 0.051442, 0.12031, 0.30282", \
-                        "0.010428, 0.011814, 0.015506, 0.025295, 0.051275, 0.12021, 0.30278", \
-                        "0.010489, 0.011845, 0.015477, 0.025180, 0.051097, 0.12007, 0.30278", \
-                        "0.011695, 0.012931, 0.016337, 0.025738, 0.051317, 0.12006, 0.30284", \
-                        "0.016045, 0.017079, 0.020082, 0.028803, 0.053454, 0.12123, 0.30351");
+                    values ("0.012182, 0.013603, 0.017308, 0.027030, 0.052840, 0.12157, 0.30326", \
+                        "0.011987, 0.013417, 0.017156, 0.026936, 0.052796, 0.12155, 0.30326", \
+                        "0.011814, 0.013227, 0.016958, 0.026779, 0.052708, 0.12151, 0.30326", \
+                        "0.011687, 0.013080, 0.016775, 0.026575, 0.052553, 0.12143, 0.30326", \
+                        "0.011726, 0.013085, 0.016723, 0.026440, 0.052369, 0.12131, 0.30328", \
+                        "0.012904, 0.014133, 0.017542, 0.026945, 0.052552, 0.12130, 0.30341", \
+                        "0.017167, 0.018204, 0.021202, 0.029912, 0.054583, 0.12239, 0.30419");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00083654, -0.00051856, -0.0041224, -0.013764, -0.039514, -0.10825, -0.29195", \
-                        "0.00069761, -0.00064445, -0.0042322, -0.013850, -0.039593, -0.10838, -0.29203", \
-                        "0.00054556, -0.00078079, -0.0043453, -0.013937, -0.039652, -0.10841, -0.29207", \
-                        "0.00047623, -0.00085182, -0.0044182, -0.013994, -0.039692, -0.10844, -0.29209", \
-                        "0.00081890, -0.00056177, -0.0042202, -0.013884, -0.039635, -0.10841, -0.29209", \
-                        "0.0023891, 0.00090588, -0.0029604, -0.012975, -0.039084, -0.10811, -0.29194", \
-                        "0.0069846, 0.0053615, 0.0011681, -0.0095193, -0.036628, -0.10663, -0.29115");
+                    values ("0.00079662, -0.00055002, -0.0041533, -0.013790, -0.039538, -0.10831, -0.29198", \
+                        "0.00066968, -0.00066794, -0.0042564, -0.013877, -0.039616, -0.10838, -0.29205", \
+                        "0.00052639, -0.00080109, -0.0043687, -0.013962, -0.039680, -0.10844, -0.29210", \
+                        "0.00045293, -0.00087933, -0.0044473, -0.014025, -0.039722, -0.10847, -0.29213", \
+                        "0.00074886, -0.00062541, -0.0042715, -0.013929, -0.039674, -0.10844, -0.29212", \
+                        "0.0022168, 0.00074495, -0.0030974, -0.013083, -0.039159, -0.10816, -0.29198", \
+                        "0.0066153, 0.0050122, 0.00084513, -0.0097896, -0.036827, -0.10676, -0.29122");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068769, 0.082722, 0.11905, 0.21418, 0.46601, 1.1372, 2.9289", \
-                        "0.072271, 0.086323, 0.12289, 0.21852, 0.47087, 1.1423, 2.9341", \
-                        "0.081769, 0.095518, 0.13193, 0.22785, 0.48081, 1.1528, 2.9449", \
-                        "0.10148, 0.11567, 0.15184, 0.24745, 0.50069, 1.1733, 2.9659", \
-                        "0.13070, 0.14965, 0.19385, 0.29287, 0.54573, 1.2188, 3.0120", \
-                        "0.18134, 0.20664, 0.26462, 0.38876, 0.65335, 1.3251, 3.1181", \
-                        "0.28397, 0.31735, 0.39360, 0.55530, 0.88414, 1.5782, 3.3670");
+                    values ("0.078732, 0.093459, 0.13159, 0.23115, 0.49463, 1.1965, 3.0701", \
+                        "0.082149, 0.096926, 0.13537, 0.23556, 0.49941, 1.2016, 3.0753", \
+                        "0.091280, 0.10591, 0.14426, 0.24479, 0.50938, 1.2120, 3.0859", \
+                        "0.11116, 0.12574, 0.16380, 0.26410, 0.52910, 1.2324, 3.1068", \
+                        "0.14261, 0.16158, 0.20655, 0.30894, 0.57371, 1.2775, 3.1526", \
+                        "0.19759, 0.22232, 0.28005, 0.40629, 0.68024, 1.3829, 3.2580", \
+                        "0.30710, 0.33927, 0.41426, 0.57682, 0.91316, 1.6341, 3.5050");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020021, 0.023578, 0.032533, 0.055253, 0.11442, 0.27122, 0.68910", \
-                        "0.024583, 0.028079, 0.037014, 0.059750, 0.11893, 0.27573, 0.69373", \
-                        "0.034582, 0.038669, 0.047821, 0.070443, 0.12962, 0.28642, 0.70435", \
-                        "0.047307, 0.053563, 0.067538, 0.095395, 0.15462, 0.31130, 0.72917", \
-                        "0.059940, 0.069432, 0.090883, 0.13387, 0.21191, 0.36917, 0.78672", \
-                        "0.064830, 0.079100, 0.11154, 0.17735, 0.29766, 0.50275, 0.92008", \
-                        "0.041235, 0.062479, 0.11107, 0.21059, 0.39430, 0.70994, 1.2309");
+                    values ("0.023343, 0.027226, 0.037040, 0.061958, 0.12680, 0.29851, 0.75553", \
+                        "0.027808, 0.031666, 0.041474, 0.066425, 0.13131, 0.30302, 0.76013", \
+                        "0.038437, 0.042601, 0.052211, 0.077074, 0.14198, 0.31370, 0.77069", \
+                        "0.053165, 0.059443, 0.073632, 0.10227, 0.16690, 0.33852, 0.79554", \
+                        "0.068963, 0.078436, 0.10004, 0.14397, 0.22473, 0.39602, 0.85276", \
+                        "0.078653, 0.092787, 0.12526, 0.19218, 0.31616, 0.52960, 0.98521", \
+                        "0.062121, 0.083028, 0.13141, 0.23216, 0.42089, 0.74832, 1.2933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060444, 0.079271, 0.12963, 0.26343, 0.62048, 1.5737, 4.1191", \
-                        "0.060569, 0.079419, 0.12970, 0.26341, 0.62040, 1.5737, 4.1191", \
-                        "0.060651, 0.079432, 0.12971, 0.26349, 0.62048, 1.5736, 4.1191", \
-                        "0.066503, 0.083540, 0.13083, 0.26354, 0.62044, 1.5737, 4.1190", \
-                        "0.091432, 0.10833, 0.14980, 0.26996, 0.62039, 1.5737, 4.1192", \
-                        "0.13524, 0.15480, 0.20348, 0.31931, 0.63674, 1.5736, 4.1190", \
-                        "0.20519, 0.22896, 0.28900, 0.42968, 0.74589, 1.6038, 4.1192");
+                    values ("0.072769, 0.092622, 0.14556, 0.28633, 0.66189, 1.6647, 4.3430", \
+                        "0.072725, 0.092658, 0.14561, 0.28633, 0.66188, 1.6647, 4.3430", \
+                        "0.072751, 0.092603, 0.14552, 0.28629, 0.66189, 1.6647, 4.3429", \
+                        "0.077600, 0.095786, 0.14578, 0.28629, 0.66190, 1.6647, 4.3429", \
+                        "0.10322, 0.12054, 0.16382, 0.29182, 0.66188, 1.6647, 4.3430", \
+                        "0.14869, 0.16825, 0.21853, 0.33875, 0.67628, 1.6647, 4.3430", \
+                        "0.22354, 0.24703, 0.30716, 0.45143, 0.78123, 1.6910, 4.3429");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016831, 0.021043, 0.032091, 0.061446, 0.14002, 0.35007, 0.91088", \
-                        "0.016833, 0.020876, 0.031974, 0.061400, 0.14001, 0.34995, 0.91084", \
-                        "0.022307, 0.025256, 0.034278, 0.061545, 0.13997, 0.35006, 0.91048", \
-                        "0.035136, 0.039490, 0.049402, 0.071386, 0.14117, 0.34992, 0.91077", \
-                        "0.058009, 0.064471, 0.078942, 0.10813, 0.16638, 0.35212, 0.91072", \
-                        "0.099340, 0.10905, 0.13079, 0.17375, 0.25320, 0.40815, 0.91316", \
-                        "0.17588, 0.19181, 0.22534, 0.28968, 0.40628, 0.61101, 1.0255");
+                    values ("0.021160, 0.025853, 0.038347, 0.071559, 0.16029, 0.39631, 1.0255", \
+                        "0.020866, 0.025492, 0.038226, 0.071560, 0.16016, 0.39629, 1.0262", \
+                        "0.025593, 0.029202, 0.039917, 0.071510, 0.16031, 0.39630, 1.0252", \
+                        "0.039822, 0.044220, 0.054658, 0.080096, 0.16104, 0.39660, 1.0257", \
+                        "0.064765, 0.071209, 0.086030, 0.11670, 0.18333, 0.39745, 1.0262", \
+                        "0.10971, 0.11959, 0.14091, 0.18504, 0.26955, 0.44742, 1.0269", \
+                        "0.19230, 0.20725, 0.24070, 0.30591, 0.42667, 0.64716, 1.1251");
                 }
             }
         }

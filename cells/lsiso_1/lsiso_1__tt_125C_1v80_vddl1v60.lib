@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0047782;
-            rise_capacitance : 0.0047784;
-            fall_capacitance : 0.0047779;
+            capacitance : 0.0048212;
+            rise_capacitance : 0.0048215;
+            fall_capacitance : 0.0048210;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022479;
-            rise_capacitance : 0.0022439;
-            fall_capacitance : 0.0022518;
+            capacitance : 0.0023604;
+            rise_capacitance : 0.0023566;
+            fall_capacitance : 0.0023642;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.062750;
+            max_capacitance : 0.057576;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080558, 0.095527, 0.13328, 0.22971, 0.48225, 1.1538, 2.9456", \
-                        "0.085669, 0.10057, 0.13831, 0.23482, 0.48751, 1.1591, 2.9509", \
-                        "0.097374, 0.11206, 0.14965, 0.24636, 0.49952, 1.1714, 2.9634", \
-                        "0.12098, 0.13547, 0.17264, 0.26928, 0.52291, 1.1954, 2.9877", \
-                        "0.16268, 0.17705, 0.21390, 0.30998, 0.56359, 1.2366, 3.0294", \
-                        "0.23787, 0.25257, 0.28903, 0.38395, 0.63680, 1.3097, 3.1030", \
-                        "0.38185, 0.39782, 0.43417, 0.52709, 0.77744, 1.4491, 3.2421");
+                    values ("0.089893, 0.10516, 0.14400, 0.24435, 0.50822, 1.2103, 3.0839", \
+                        "0.095040, 0.11029, 0.14914, 0.24964, 0.51356, 1.2156, 3.0893", \
+                        "0.10669, 0.12181, 0.16062, 0.26145, 0.52579, 1.2281, 3.1019", \
+                        "0.13031, 0.14522, 0.18380, 0.28473, 0.54966, 1.2524, 3.1264", \
+                        "0.17213, 0.18701, 0.22524, 0.32574, 0.59078, 1.2941, 3.1685", \
+                        "0.24737, 0.26225, 0.29992, 0.39935, 0.66381, 1.3673, 3.2422", \
+                        "0.38802, 0.40341, 0.44055, 0.53814, 0.80040, 1.5030, 3.3777");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.24441, 0.25222, 0.26931, 0.30352, 0.37305, 0.53379, 0.95188", \
-                        "0.24567, 0.25353, 0.27061, 0.30482, 0.37434, 0.53509, 0.95324", \
-                        "0.25511, 0.26294, 0.27995, 0.31412, 0.38367, 0.54442, 0.96258", \
-                        "0.28332, 0.29109, 0.30810, 0.34226, 0.41181, 0.57255, 0.99072", \
-                        "0.33797, 0.34574, 0.36270, 0.39686, 0.46641, 0.62717, 1.0452", \
-                        "0.41966, 0.42744, 0.44453, 0.47888, 0.54885, 0.70989, 1.1279", \
-                        "0.54331, 0.55111, 0.56815, 0.60249, 0.67239, 0.83375, 1.2530");
+                    values ("0.25203, 0.25981, 0.27710, 0.31269, 0.38686, 0.56122, 1.0164", \
+                        "0.25311, 0.26090, 0.27819, 0.31379, 0.38798, 0.56235, 1.0177", \
+                        "0.26201, 0.26975, 0.28699, 0.32258, 0.39676, 0.57108, 1.0265", \
+                        "0.28942, 0.29715, 0.31440, 0.34994, 0.42412, 0.59851, 1.0538", \
+                        "0.34149, 0.34921, 0.36640, 0.40193, 0.47611, 0.65048, 1.1058", \
+                        "0.41884, 0.42657, 0.44390, 0.47966, 0.55437, 0.72899, 1.1845", \
+                        "0.53707, 0.54483, 0.56215, 0.59793, 0.67254, 0.84762, 1.3044");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062436, 0.081133, 0.13081, 0.26360, 0.62028, 1.5736, 4.1190", \
-                        "0.062466, 0.081081, 0.13073, 0.26367, 0.62041, 1.5735, 4.1191", \
-                        "0.062480, 0.081129, 0.13081, 0.26360, 0.62039, 1.5735, 4.1190", \
-                        "0.062895, 0.081419, 0.13094, 0.26381, 0.62043, 1.5735, 4.1190", \
-                        "0.065460, 0.083150, 0.13174, 0.26405, 0.62035, 1.5735, 4.1191", \
-                        "0.073374, 0.089034, 0.13417, 0.26448, 0.62079, 1.5737, 4.1190", \
-                        "0.086299, 0.10008, 0.14006, 0.26541, 0.62135, 1.5740, 4.1192");
+                    values ("0.073986, 0.093398, 0.14602, 0.28640, 0.66180, 1.6646, 4.3429", \
+                        "0.073967, 0.093565, 0.14598, 0.28625, 0.66186, 1.6647, 4.3429", \
+                        "0.073950, 0.093559, 0.14589, 0.28641, 0.66172, 1.6647, 4.3429", \
+                        "0.074376, 0.093738, 0.14605, 0.28621, 0.66184, 1.6646, 4.3429", \
+                        "0.076550, 0.095321, 0.14698, 0.28667, 0.66190, 1.6646, 4.3429", \
+                        "0.082261, 0.099304, 0.14843, 0.28716, 0.66229, 1.6646, 4.3430", \
+                        "0.092778, 0.10772, 0.15253, 0.28798, 0.66267, 1.6651, 4.3429");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034163, 0.039472, 0.051987, 0.081013, 0.15324, 0.35320, 0.90978", \
-                        "0.034171, 0.039456, 0.051993, 0.081005, 0.15326, 0.35326, 0.90985", \
-                        "0.034187, 0.039478, 0.052019, 0.081027, 0.15327, 0.35325, 0.90999", \
-                        "0.034190, 0.039473, 0.052042, 0.081029, 0.15327, 0.35329, 0.90995", \
-                        "0.034209, 0.039527, 0.052059, 0.081065, 0.15329, 0.35325, 0.90979", \
-                        "0.034485, 0.039793, 0.052451, 0.081556, 0.15395, 0.35363, 0.90975", \
-                        "0.034494, 0.039797, 0.052435, 0.081550, 0.15391, 0.35433, 0.91121");
+                    values ("0.038069, 0.043585, 0.057047, 0.089094, 0.17064, 0.39603, 1.0188", \
+                        "0.038088, 0.043578, 0.057065, 0.089106, 0.17067, 0.39631, 1.0192", \
+                        "0.038063, 0.043586, 0.057073, 0.089111, 0.17067, 0.39577, 1.0190", \
+                        "0.038059, 0.043598, 0.057077, 0.089118, 0.17067, 0.39605, 1.0191", \
+                        "0.038014, 0.043570, 0.057060, 0.089108, 0.17065, 0.39590, 1.0188", \
+                        "0.038406, 0.043969, 0.057552, 0.089781, 0.17136, 0.39616, 1.0193", \
+                        "0.038470, 0.043994, 0.057584, 0.089757, 0.17143, 0.39715, 1.0203");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027532, 0.029000, 0.032819, 0.042663, 0.068554, 0.13726, 0.31963", \
-                        "0.027452, 0.028934, 0.032738, 0.042606, 0.068485, 0.13732, 0.31980", \
-                        "0.027609, 0.029056, 0.032852, 0.042742, 0.068691, 0.13755, 0.32008", \
-                        "0.028697, 0.030114, 0.033867, 0.043742, 0.069759, 0.13867, 0.32121", \
-                        "0.031986, 0.033357, 0.037037, 0.046834, 0.072855, 0.14184, 0.32449", \
-                        "0.039819, 0.041137, 0.044716, 0.054384, 0.080296, 0.14930, 0.33216", \
-                        "0.057435, 0.058663, 0.062108, 0.071561, 0.097211, 0.16608, 0.34923");
+                    values ("0.025018, 0.026468, 0.030235, 0.040021, 0.065869, 0.13461, 0.31630", \
+                        "0.024946, 0.026391, 0.030158, 0.039956, 0.065814, 0.13456, 0.31625", \
+                        "0.025120, 0.026553, 0.030317, 0.040147, 0.066046, 0.13482, 0.31653", \
+                        "0.026200, 0.027604, 0.031337, 0.041174, 0.067133, 0.13596, 0.31773", \
+                        "0.029273, 0.030646, 0.034317, 0.044100, 0.070083, 0.13898, 0.32087", \
+                        "0.036544, 0.037872, 0.041452, 0.051115, 0.077023, 0.14597, 0.32811", \
+                        "0.052628, 0.053907, 0.057377, 0.066864, 0.092546, 0.16138, 0.34397");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044358, 0.043090, 0.039692, 0.030340, 0.0047517, -0.063957, -0.24763", \
-                        "0.043299, 0.042029, 0.038630, 0.029269, 0.0037246, -0.065012, -0.24868", \
-                        "0.042344, 0.041072, 0.037654, 0.028287, 0.0027096, -0.065959, -0.24959", \
-                        "0.041837, 0.040559, 0.037134, 0.027745, 0.0021732, -0.066531, -0.25020", \
-                        "0.042435, 0.041150, 0.037718, 0.028321, 0.0027565, -0.065932, -0.24960", \
-                        "0.044128, 0.042831, 0.039385, 0.029992, 0.0044324, -0.064263, -0.24790", \
-                        "0.048013, 0.046715, 0.043275, 0.033871, 0.0083217, -0.060365, -0.24400");
+                    values ("0.040859, 0.039583, 0.036142, 0.026725, 0.0011157, -0.067619, -0.25130", \
+                        "0.039911, 0.038631, 0.035188, 0.025768, 0.00016238, -0.068565, -0.25224", \
+                        "0.038993, 0.037709, 0.034254, 0.024827, -0.00077694, -0.069500, -0.25317", \
+                        "0.038513, 0.037221, 0.033760, 0.024323, -0.0012865, -0.070010, -0.25368", \
+                        "0.039013, 0.037723, 0.034252, 0.024809, -0.00079163, -0.069499, -0.25317", \
+                        "0.040442, 0.039143, 0.035667, 0.026219, 0.00061903, -0.068091, -0.25174", \
+                        "0.043984, 0.042682, 0.039206, 0.029757, 0.0041624, -0.064538, -0.24820");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080558, 0.095527, 0.13328, 0.22971, 0.48225, 1.1538, 2.9456", \
-                        "0.085669, 0.10057, 0.13831, 0.23482, 0.48751, 1.1591, 2.9509", \
-                        "0.097374, 0.11206, 0.14965, 0.24636, 0.49952, 1.1714, 2.9634", \
-                        "0.12098, 0.13547, 0.17264, 0.26928, 0.52291, 1.1954, 2.9877", \
-                        "0.16268, 0.17705, 0.21390, 0.30998, 0.56359, 1.2366, 3.0294", \
-                        "0.23787, 0.25257, 0.28903, 0.38395, 0.63680, 1.3097, 3.1030", \
-                        "0.38185, 0.39782, 0.43417, 0.52709, 0.77744, 1.4491, 3.2421");
+                    values ("0.089893, 0.10516, 0.14400, 0.24435, 0.50822, 1.2103, 3.0839", \
+                        "0.095040, 0.11029, 0.14914, 0.24964, 0.51356, 1.2156, 3.0893", \
+                        "0.10669, 0.12181, 0.16062, 0.26145, 0.52579, 1.2281, 3.1019", \
+                        "0.13031, 0.14522, 0.18380, 0.28473, 0.54966, 1.2524, 3.1264", \
+                        "0.17213, 0.18701, 0.22524, 0.32574, 0.59078, 1.2941, 3.1685", \
+                        "0.24737, 0.26225, 0.29992, 0.39935, 0.66381, 1.3673, 3.2422", \
+                        "0.38802, 0.40341, 0.44055, 0.53814, 0.80040, 1.5030, 3.3777");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.24441, 0.25222, 0.26931, 0.30352, 0.37305, 0.53379, 0.95188", \
-                        "0.24567, 0.25353, 0.27061, 0.30482, 0.37434, 0.53509, 0.95324", \
-                        "0.25511, 0.26294, 0.27995, 0.31412, 0.38367, 0.54442, 0.96258", \
-                        "0.28332, 0.29109, 0.30810, 0.34226, 0.41181, 0.57255, 0.99072", \
-                        "0.33797, 0.34574, 0.36270, 0.39686, 0.46641, 0.62717, 1.0452", \
-                        "0.41966, 0.42744, 0.44453, 0.47888, 0.54885, 0.70989, 1.1279", \
-                        "0.54331, 0.55111, 0.56815, 0.60249, 0.67239, 0.83375, 1.2530");
+                    values ("0.25203, 0.25981, 0.27710, 0.31269, 0.38686, 0.56122, 1.0164", \
+                        "0.25311, 0.26090, 0.27819, 0.31379, 0.38798, 0.56235, 1.0177", \
+                        "0.26201, 0.26975, 0.28699, 0.32258, 0.39676, 0.57108, 1.0265", \
+                        "0.28942, 0.29715, 0.31440, 0.34994, 0.42412, 0.59851, 1.0538", \
+                        "0.34149, 0.34921, 0.36640, 0.40193, 0.47611, 0.65048, 1.1058", \
+                        "0.41884, 0.42657, 0.44390, 0.47966, 0.55437, 0.72899, 1.1845", \
+                        "0.53707, 0.54483, 0.56215, 0.59793, 0.67254, 0.84762, 1.3044");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062436, 0.081133, 0.13081, 0.26360, 0.62028, 1.5736, 4.1190", \
-                        "0.062466, 0.081081, 0.13073, 0.26367, 0.62041, 1.5735, 4.1191", \
-                        "0.062480, 0.081129, 0.13081, 0.26360, 0.62039, 1.5735, 4.1190", \
-                        "0.062895, 0.081419, 0.13094, 0.26381, 0.62043, 1.5735, 4.1190", \
-                        "0.065460, 0.083150, 0.13174, 0.26405, 0.62035, 1.5735, 4.1191", \
-                        "0.073374, 0.089034, 0.13417, 0.26448, 0.62079, 1.5737, 4.1190", \
-                        "0.086299, 0.10008, 0.14006, 0.26541, 0.62135, 1.5740, 4.1192");
+                    values ("0.073986, 0.093398, 0.14602, 0.28640, 0.66180, 1.6646, 4.3429", \
+                        "0.073967, 0.093565, 0.14598, 0.28625, 0.66186, 1.6647, 4.3429", \
+                        "0.073950, 0.093559, 0.14589, 0.28641, 0.66172, 1.6647, 4.3429", \
+                        "0.074376, 0.093738, 0.14605, 0.28621, 0.66184, 1.6646, 4.3429", \
+                        "0.076550, 0.095321, 0.14698, 0.28667, 0.66190, 1.6646, 4.3429", \
+                        "0.082261, 0.099304, 0.14843, 0.28716, 0.66229, 1.6646, 4.3430", \
+                        "0.092778, 0.10772, 0.15253, 0.28798, 0.66267, 1.6651, 4.3429");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034163, 0.039472, 0.051987, 0.081013, 0.15324, 0.35320, 0.90978", \
-                        "0.034171, 0.039456, 0.051993, 0.081005, 0.15326, 0.35326, 0.90985", \
-                        "0.034187, 0.039478, 0.052019, 0.081027, 0.15327, 0.35325, 0.90999", \
-                        "0.034190, 0.039473, 0.052042, 0.081029, 0.15327, 0.35329, 0.90995", \
-                        "0.034209, 0.039527, 0.052059, 0.081065, 0.15329, 0.35325, 0.90979", \
-                        "0.034485, 0.039793, 0.052451, 0.081556, 0.15395, 0.35363, 0.90975", \
-                        "0.034494, 0.039797, 0.052435, 0.081550, 0.15391, 0.35433, 0.91121");
+                    values ("0.038069, 0.043585, 0.057047, 0.089094, 0.17064, 0.39603, 1.0188", \
+                        "0.038088, 0.043578, 0.057065, 0.089106, 0.17067, 0.39631, 1.0192", \
+                        "0.038063, 0.043586, 0.057073, 0.089111, 0.17067, 0.39577, 1.0190", \
+                        "0.038059, 0.043598, 0.057077, 0.089118, 0.17067, 0.39605, 1.0191", \
+                        "0.038014, 0.043570, 0.057060, 0.089108, 0.17065, 0.39590, 1.0188", \
+                        "0.038406, 0.043969, 0.057552, 0.089781, 0.17136, 0.39616, 1.0193", \
+                        "0.038470, 0.043994, 0.057584, 0.089757, 0.17143, 0.39715, 1.0203");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068652, 0.082593, 0.11891, 0.21403, 0.46586, 1.1371, 2.9288", \
-                        "0.072170, 0.086203, 0.12276, 0.21840, 0.47074, 1.1422, 2.9340", \
-                        "0.081681, 0.095412, 0.13183, 0.22771, 0.48069, 1.1526, 2.9447", \
-                        "0.10142, 0.11560, 0.15178, 0.24733, 0.50060, 1.1732, 2.9658", \
-                        "0.13067, 0.14961, 0.19379, 0.29281, 0.54566, 1.2187, 3.0119", \
-                        "0.18133, 0.20663, 0.26460, 0.38872, 0.65329, 1.3250, 3.1180", \
-                        "0.28396, 0.31734, 0.39358, 0.55528, 0.88410, 1.5782, 3.3670");
+                    values ("0.078602, 0.093330, 0.13146, 0.23103, 0.49448, 1.1964, 3.0700", \
+                        "0.082026, 0.096800, 0.13522, 0.23543, 0.49930, 1.2015, 3.0752", \
+                        "0.091160, 0.10582, 0.14415, 0.24466, 0.50923, 1.2119, 3.0858", \
+                        "0.11110, 0.12566, 0.16374, 0.26402, 0.52901, 1.2324, 3.1067", \
+                        "0.14258, 0.16154, 0.20651, 0.30889, 0.57365, 1.2775, 3.1525", \
+                        "0.19758, 0.22231, 0.28003, 0.40625, 0.68019, 1.3829, 3.2579", \
+                        "0.30709, 0.33926, 0.41425, 0.57680, 0.91313, 1.6341, 3.5050");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020039, 0.023594, 0.032546, 0.055265, 0.11442, 0.27121, 0.68910", \
-                        "0.024600, 0.028098, 0.037028, 0.059761, 0.11893, 0.27573, 0.69373", \
-                        "0.034599, 0.038684, 0.047833, 0.070453, 0.12962, 0.28643, 0.70437", \
-                        "0.047328, 0.053579, 0.067550, 0.095404, 0.15462, 0.31130, 0.72917", \
-                        "0.059954, 0.069447, 0.090897, 0.13388, 0.21192, 0.36917, 0.78672", \
-                        "0.064840, 0.079110, 0.11155, 0.17736, 0.29766, 0.50275, 0.92009", \
-                        "0.041236, 0.062476, 0.11107, 0.21059, 0.39430, 0.70994, 1.2309");
+                    values ("0.023358, 0.027241, 0.037053, 0.061966, 0.12680, 0.29851, 0.75554", \
+                        "0.027824, 0.031681, 0.041487, 0.066432, 0.13131, 0.30303, 0.76013", \
+                        "0.038450, 0.042617, 0.052221, 0.077080, 0.14198, 0.31370, 0.77068", \
+                        "0.053177, 0.059454, 0.073645, 0.10227, 0.16690, 0.33852, 0.79552", \
+                        "0.068971, 0.078445, 0.10004, 0.14397, 0.22474, 0.39598, 0.85276", \
+                        "0.078655, 0.092790, 0.12527, 0.19218, 0.31616, 0.52961, 0.98521", \
+                        "0.062113, 0.083025, 0.13141, 0.23216, 0.42089, 0.74832, 1.2933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060411, 0.079237, 0.12959, 0.26342, 0.62039, 1.5736, 4.1190", \
-                        "0.060516, 0.079351, 0.12963, 0.26329, 0.62038, 1.5736, 4.1190", \
-                        "0.060581, 0.079347, 0.12962, 0.26344, 0.62040, 1.5735, 4.1191", \
-                        "0.066642, 0.083434, 0.13076, 0.26325, 0.62036, 1.5736, 4.1190", \
-                        "0.091431, 0.10830, 0.14985, 0.26990, 0.62033, 1.5736, 4.1191", \
-                        "0.13524, 0.15480, 0.20346, 0.31925, 0.63663, 1.5735, 4.1189", \
-                        "0.20522, 0.22896, 0.28899, 0.42965, 0.74582, 1.6038, 4.1191");
+                    values ("0.072713, 0.092570, 0.14551, 0.28629, 0.66184, 1.6647, 4.3429", \
+                        "0.072671, 0.092604, 0.14553, 0.28629, 0.66179, 1.6647, 4.3429", \
+                        "0.072711, 0.092579, 0.14547, 0.28628, 0.66175, 1.6646, 4.3429", \
+                        "0.077546, 0.095672, 0.14574, 0.28623, 0.66182, 1.6647, 4.3429", \
+                        "0.10320, 0.12051, 0.16383, 0.29178, 0.66181, 1.6647, 4.3429", \
+                        "0.14872, 0.16826, 0.21850, 0.33870, 0.67622, 1.6646, 4.3430", \
+                        "0.22357, 0.24703, 0.30715, 0.45140, 0.78118, 1.6909, 4.3429");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016841, 0.021053, 0.032090, 0.061432, 0.14000, 0.35005, 0.91091", \
-                        "0.016826, 0.020880, 0.031965, 0.061385, 0.14000, 0.34994, 0.91092", \
-                        "0.022285, 0.025237, 0.034258, 0.061532, 0.13994, 0.34998, 0.91062", \
-                        "0.035105, 0.039455, 0.049377, 0.071364, 0.14117, 0.34992, 0.91076", \
-                        "0.057958, 0.064428, 0.078914, 0.10811, 0.16637, 0.35211, 0.91071", \
-                        "0.099288, 0.10901, 0.13076, 0.17373, 0.25319, 0.40815, 0.91317", \
-                        "0.17583, 0.19176, 0.22531, 0.28966, 0.40627, 0.61100, 1.0256");
+                    values ("0.021150, 0.025829, 0.038325, 0.071536, 0.16034, 0.39634, 1.0256", \
+                        "0.020845, 0.025465, 0.038204, 0.071541, 0.16019, 0.39630, 1.0261", \
+                        "0.025574, 0.029198, 0.039875, 0.071444, 0.16031, 0.39631, 1.0252", \
+                        "0.039793, 0.044194, 0.054628, 0.080061, 0.16103, 0.39659, 1.0261", \
+                        "0.064727, 0.071173, 0.086003, 0.11668, 0.18346, 0.39778, 1.0262", \
+                        "0.10967, 0.11954, 0.14088, 0.18502, 0.26954, 0.44742, 1.0269", \
+                        "0.19225, 0.20721, 0.24067, 0.30590, 0.42666, 0.64716, 1.1251");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010866, 0.012286, 0.016000, 0.025743, 0.051568, 0.12034, 0.30280", \
-                        "0.010667, 0.012095, 0.015840, 0.025638, 0.051517, 0.12032, 0.30280", \
-                        "0.010512, 0.011910, 0.015644, 0.025470, 0.051432, 0.12028, 0.30279", \
-                        "0.010397, 0.011787, 0.015484, 0.025262, 0.051249, 0.12019, 0.30276", \
-                        "0.010460, 0.011818, 0.015449, 0.025154, 0.051071, 0.12005, 0.30276", \
-                        "0.011669, 0.012904, 0.016312, 0.025712, 0.051291, 0.12004, 0.30281", \
-                        "0.016019, 0.017053, 0.020056, 0.028778, 0.053427, 0.12120, 0.30349");
+                    values ("0.012157, 0.013578, 0.017282, 0.027005, 0.052815, 0.12154, 0.30324", \
+                        "0.011961, 0.013391, 0.017129, 0.026911, 0.052771, 0.12153, 0.30324", \
+                        "0.011788, 0.013202, 0.016933, 0.026754, 0.052683, 0.12149, 0.30324", \
+                        "0.011661, 0.013054, 0.016750, 0.026551, 0.052527, 0.12141, 0.30324", \
+                        "0.011700, 0.013060, 0.016697, 0.026415, 0.052344, 0.12128, 0.30326", \
+                        "0.012879, 0.014107, 0.017517, 0.026920, 0.052527, 0.12127, 0.30338", \
+                        "0.017142, 0.018179, 0.021176, 0.029887, 0.054557, 0.12236, 0.30416");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00086662, -0.00049162, -0.0040955, -0.013737, -0.039487, -0.10822, -0.29192", \
-                        "0.00072454, -0.00060853, -0.0042051, -0.013823, -0.039566, -0.10833, -0.29200", \
-                        "0.00057273, -0.00075372, -0.0043183, -0.013910, -0.039626, -0.10838, -0.29204", \
-                        "0.00050263, -0.00082534, -0.0043916, -0.013972, -0.039671, -0.10841, -0.29207", \
-                        "0.00084460, -0.00053578, -0.0041940, -0.013857, -0.039610, -0.10838, -0.29206", \
-                        "0.0024144, 0.00093155, -0.0029349, -0.012949, -0.039058, -0.10808, -0.29191", \
-                        "0.0070096, 0.0053862, 0.0011936, -0.0094934, -0.036602, -0.10661, -0.29112");
+                    values ("0.00082247, -0.00052423, -0.0041275, -0.013764, -0.039512, -0.10828, -0.29195", \
+                        "0.00069575, -0.00064198, -0.0042305, -0.013852, -0.039590, -0.10836, -0.29203", \
+                        "0.00055217, -0.00077526, -0.0043429, -0.013936, -0.039654, -0.10841, -0.29208", \
+                        "0.00047838, -0.00085382, -0.0044216, -0.013999, -0.039697, -0.10844, -0.29210", \
+                        "0.00077367, -0.00060032, -0.0042462, -0.013904, -0.039646, -0.10842, -0.29209", \
+                        "0.0022415, 0.00076976, -0.0030724, -0.013057, -0.039133, -0.10814, -0.29195", \
+                        "0.0066399, 0.0050369, 0.00087002, -0.0097644, -0.036802, -0.10673, -0.29119");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068652, 0.082593, 0.11891, 0.21403, 0.46586, 1.1371, 2.9288", \
-                        "0.072170, 0.086203, 0.12276, 0.21840, 0.47074, 1.1422, 2.9340", \
-                        "0.081681, 0.095412, 0.13183, 0.22771, 0.48069, 1.1526, 2.9447", \
-                        "0.10142, 0.11560, 0.15178, 0.24733, 0.50060, 1.1732, 2.9658", \
-                        "0.13067, 0.14961, 0.19379, 0.29281, 0.54566, 1.2187, 3.0119", \
-                        "0.18133, 0.20663, 0.26460, 0.38872, 0.65329, 1.3250, 3.1180", \
-                        "0.28396, 0.31734, 0.39358, 0.55528, 0.88410, 1.5782, 3.3670");
+                    values ("0.078602, 0.093330, 0.13146, 0.23103, 0.49448, 1.1964, 3.0700", \
+                        "0.082026, 0.096800, 0.13522, 0.23543, 0.49930, 1.2015, 3.0752", \
+                        "0.091160, 0.10582, 0.14415, 0.24466, 0.50923, 1.2119, 3.0858", \
+                        "0.11110, 0.12566, 0.16374, 0.26402, 0.52901, 1.2324, 3.1067", \
+                        "0.14258, 0.16154, 0.20651, 0.30889, 0.57365, 1.2775, 3.1525", \
+                        "0.19758, 0.22231, 0.28003, 0.40625, 0.68019, 1.3829, 3.2579", \
+                        "0.30709, 0.33926, 0.41425, 0.57680, 0.91313, 1.6341, 3.5050");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020039, 0.023594, 0.032546, 0.055265, 0.11442, 0.27121, 0.68910", \
-                        "0.024600, 0.028098, 0.037028, 0.059761, 0.11893, 0.27573, 0.69373", \
-                        "0.034599, 0.038684, 0.047833, 0.070453, 0.12962, 0.28643, 0.70437", \
-                        "0.047328, 0.053579, 0.067550, 0.095404, 0.15462, 0.31130, 0.72917", \
-                        "0.059954, 0.069447, 0.090897, 0.13388, 0.21192, 0.36917, 0.78672", \
-                        "0.064840, 0.079110, 0.11155, 0.17736, 0.29766, 0.50275, 0.92009", \
-                        "0.041236, 0.062476, 0.11107, 0.21059, 0.39430, 0.70994, 1.2309");
+                    values ("0.023358, 0.027241, 0.037053, 0.061966, 0.12680, 0.29851, 0.75554", \
+                        "0.027824, 0.031681, 0.041487, 0.066432, 0.13131, 0.30303, 0.76013", \
+                        "0.038450, 0.042617, 0.052221, 0.077080, 0.14198, 0.31370, 0.77068", \
+                        "0.053177, 0.059454, 0.073645, 0.10227, 0.16690, 0.33852, 0.79552", \
+                        "0.068971, 0.078445, 0.10004, 0.14397, 0.22474, 0.39598, 0.85276", \
+                        "0.078655, 0.092790, 0.12527, 0.19218, 0.31616, 0.52961, 0.98521", \
+                        "0.062113, 0.083025, 0.13141, 0.23216, 0.42089, 0.74832, 1.2933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060411, 0.079237, 0.12959, 0.26342, 0.62039, 1.5736, 4.1190", \
-                        "0.060516, 0.079351, 0.12963, 0.26329, 0.62038, 1.5736, 4.1190", \
-                        "0.060581, 0.079347, 0.12962, 0.26344, 0.62040, 1.5735, 4.1191", \
-                        "0.066642, 0.083434, 0.13076, 0.26325, 0.62036, 1.5736, 4.1190", \
-                        "0.091431, 0.10830, 0.14985, 0.26990, 0.62033, 1.5736, 4.1191", \
-                        "0.13524, 0.15480, 0.20346, 0.31925, 0.63663, 1.5735, 4.1189", \
-                        "0.20522, 0.22896, 0.28899, 0.42965, 0.74582, 1.6038, 4.1191");
+                    values ("0.072713, 0.092570, 0.14551, 0.28629, 0.66184, 1.6647, 4.3429", \
+                        "0.072671, 0.092604, 0.14553, 0.28629, 0.66179, 1.6647, 4.3429", \
+                        "0.072711, 0.092579, 0.14547, 0.28628, 0.66175, 1.6646, 4.3429", \
+                        "0.077546, 0.095672, 0.14574, 0.28623, 0.66182, 1.6647, 4.3429", \
+                        "0.10320, 0.12051, 0.16383, 0.29178, 0.66181, 1.6647, 4.3429", \
+                        "0.14872, 0.16826, 0.21850, 0.33870, 0.67622, 1.6646, 4.3430", \
+                        "0.22357, 0.24703, 0.30715, 0.45140, 0.78118, 1.6909, 4.3429");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016841, 0.021053, 0.032090, 0.061432, 0.14000, 0.35005, 0.91091", \
-                        "0.016826, 0.020880, 0.031965, 0.061385, 0.14000, 0.34994, 0.91092", \
-                        "0.022285, 0.025237, 0.034258, 0.061532, 0.13994, 0.34998, 0.91062", \
-                        "0.035105, 0.039455, 0.049377, 0.071364, 0.14117, 0.34992, 0.91076", \
-                        "0.057958, 0.064428, 0.078914, 0.10811, 0.16637, 0.35211, 0.91071", \
-                        "0.099288, 0.10901, 0.13076, 0.17373, 0.25319, 0.40815, 0.91317", \
-                        "0.17583, 0.19176, 0.22531, 0.28966, 0.40627, 0.61100, 1.0256");
+                    values ("0.021150, 0.025829, 0.038325, 0.071536, 0.16034, 0.39634, 1.0256", \
+                        "0.020845, 0.025465, 0.038204, 0.071541, 0.16019, 0.39630, 1.0261", \
+                        "0.025574, 0.029198, 0.039875, 0.071444, 0.16031, 0.39631, 1.0252", \
+                        "0.039793, 0.044194, 0.054628, 0.080061, 0.16103, 0.39659, 1.0261", \
+                        "0.064727, 0.071173, 0.086003, 0.11668, 0.18346, 0.39778, 1.0262", \
+                        "0.10967, 0.11954, 0.14088, 0.18502, 0.26954, 0.44742, 1.0269", \
+                        "0.19225, 0.20721, 0.24067, 0.30590, 0.42666, 0.64716, 1.1251");
                 }
             }
         }

@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0048274;
-            rise_capacitance : 0.0048261;
-            fall_capacitance : 0.0048287;
+            capacitance : 0.0048689;
+            rise_capacitance : 0.0048689;
+            fall_capacitance : 0.0048688;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0022468;
-            rise_capacitance : 0.0022439;
-            fall_capacitance : 0.0022497;
+            capacitance : 0.0023604;
+            rise_capacitance : 0.0023567;
+            fall_capacitance : 0.0023641;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.062755;
+            max_capacitance : 0.057576;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.076090, 0.090950, 0.12855, 0.22465, 0.47700, 1.1484, 2.9402", \
-                        "0.080376, 0.095230, 0.13280, 0.22913, 0.48165, 1.1532, 2.9450", \
-                        "0.089561, 0.10426, 0.14176, 0.23845, 0.49152, 1.1634, 2.9553", \
-                        "0.10539, 0.11990, 0.15708, 0.25374, 0.50733, 1.1797, 2.9719", \
-                        "0.12868, 0.14315, 0.18010, 0.27642, 0.53004, 1.2030, 2.9956", \
-                        "0.16208, 0.17673, 0.21327, 0.30851, 0.56169, 1.2348, 3.0280", \
-                        "0.20639, 0.22260, 0.25935, 0.35274, 0.60379, 1.2760, 3.0694");
+                    values ("0.085440, 0.10064, 0.13928, 0.23940, 0.50312, 1.2051, 3.0787", \
+                        "0.089835, 0.10502, 0.14370, 0.24408, 0.50789, 1.2099, 3.0836", \
+                        "0.099005, 0.11413, 0.15294, 0.25364, 0.51796, 1.2202, 3.0940", \
+                        "0.11489, 0.12984, 0.16844, 0.26932, 0.53419, 1.2369, 3.1108", \
+                        "0.13836, 0.15331, 0.19166, 0.29240, 0.55741, 1.2607, 3.1350", \
+                        "0.17216, 0.18709, 0.22493, 0.32460, 0.58947, 1.2930, 3.1677", \
+                        "0.21713, 0.23279, 0.27027, 0.36822, 0.63108, 1.3341, 3.2089");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22749, 0.23533, 0.25242, 0.28660, 0.35613, 0.51686, 0.93490", \
-                        "0.22774, 0.23558, 0.25262, 0.28681, 0.35636, 0.51711, 0.93526", \
-                        "0.23611, 0.24391, 0.26093, 0.29509, 0.36463, 0.52541, 0.94355", \
-                        "0.26035, 0.26812, 0.28509, 0.31924, 0.38877, 0.54955, 0.96757", \
-                        "0.30079, 0.30857, 0.32554, 0.35967, 0.42923, 0.59004, 1.0082", \
-                        "0.36048, 0.36836, 0.38544, 0.41983, 0.48991, 0.65136, 1.0696", \
-                        "0.46586, 0.47376, 0.49103, 0.52578, 0.59633, 0.75831, 1.1779");
+                    values ("0.23676, 0.24452, 0.26182, 0.29741, 0.37157, 0.54591, 1.0012", \
+                        "0.23661, 0.24442, 0.26171, 0.29730, 0.37148, 0.54587, 1.0012", \
+                        "0.24435, 0.25209, 0.26934, 0.30489, 0.37908, 0.55345, 1.0087", \
+                        "0.26750, 0.27525, 0.29247, 0.32799, 0.40216, 0.57655, 1.0319", \
+                        "0.30599, 0.31370, 0.33088, 0.36638, 0.44056, 0.61495, 1.0704", \
+                        "0.36337, 0.37112, 0.38846, 0.42426, 0.49910, 0.67427, 1.1297", \
+                        "0.46745, 0.47534, 0.49290, 0.52920, 0.60460, 0.78034, 1.2375");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062077, 0.080608, 0.13038, 0.26369, 0.62035, 1.5736, 4.1189", \
-                        "0.062083, 0.080827, 0.13034, 0.26355, 0.62025, 1.5736, 4.1188", \
-                        "0.062143, 0.080859, 0.13062, 0.26371, 0.62039, 1.5735, 4.1190", \
-                        "0.062717, 0.081253, 0.13079, 0.26366, 0.62027, 1.5734, 4.1190", \
-                        "0.064844, 0.082923, 0.13177, 0.26417, 0.62032, 1.5735, 4.1190", \
-                        "0.071479, 0.087627, 0.13385, 0.26450, 0.62074, 1.5736, 4.1191", \
-                        "0.085726, 0.099439, 0.13984, 0.26567, 0.62129, 1.5742, 4.1189");
+                    values ("0.073625, 0.093279, 0.14584, 0.28629, 0.66181, 1.6645, 4.3428", \
+                        "0.073621, 0.093197, 0.14572, 0.28616, 0.66178, 1.6646, 4.3428", \
+                        "0.073650, 0.093271, 0.14571, 0.28633, 0.66183, 1.6646, 4.3428", \
+                        "0.074365, 0.093766, 0.14592, 0.28626, 0.66183, 1.6647, 4.3429", \
+                        "0.076195, 0.095188, 0.14703, 0.28674, 0.66169, 1.6647, 4.3428", \
+                        "0.081600, 0.098936, 0.14844, 0.28712, 0.66240, 1.6647, 4.3428", \
+                        "0.093372, 0.10824, 0.15278, 0.28749, 0.66269, 1.6655, 4.3429");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034148, 0.039401, 0.051953, 0.080959, 0.15324, 0.35325, 0.90978", \
-                        "0.034117, 0.039458, 0.051982, 0.080974, 0.15325, 0.35323, 0.90999", \
-                        "0.034162, 0.039454, 0.052001, 0.081046, 0.15326, 0.35335, 0.90990", \
-                        "0.034162, 0.039484, 0.052017, 0.080994, 0.15326, 0.35322, 0.90994", \
-                        "0.034183, 0.039494, 0.052045, 0.081026, 0.15328, 0.35327, 0.91000", \
-                        "0.034523, 0.039844, 0.052525, 0.081689, 0.15432, 0.35411, 0.90969", \
-                        "0.035150, 0.040520, 0.053270, 0.082566, 0.15510, 0.35515, 0.91167");
+                    values ("0.038048, 0.043575, 0.057062, 0.089106, 0.17061, 0.39611, 1.0190", \
+                        "0.038052, 0.043581, 0.057061, 0.089124, 0.17055, 0.39613, 1.0190", \
+                        "0.038059, 0.043561, 0.057073, 0.089148, 0.17067, 0.39590, 1.0184", \
+                        "0.038040, 0.043601, 0.057073, 0.089124, 0.17067, 0.39596, 1.0192", \
+                        "0.038025, 0.043588, 0.057065, 0.089114, 0.17059, 0.39592, 1.0193", \
+                        "0.038494, 0.044049, 0.057684, 0.089919, 0.17186, 0.39686, 1.0194", \
+                        "0.039346, 0.044988, 0.058631, 0.091005, 0.17271, 0.39807, 1.0204");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027222, 0.028655, 0.032463, 0.042278, 0.068146, 0.13695, 0.31942", \
-                        "0.027043, 0.028521, 0.032332, 0.042170, 0.068064, 0.13688, 0.31934", \
-                        "0.027143, 0.028593, 0.032387, 0.042265, 0.068220, 0.13707, 0.31953", \
-                        "0.028178, 0.029593, 0.033344, 0.043233, 0.069238, 0.13815, 0.32069", \
-                        "0.031537, 0.032904, 0.036601, 0.046414, 0.072433, 0.14142, 0.32410", \
-                        "0.039843, 0.041155, 0.044748, 0.054433, 0.080386, 0.14941, 0.33230", \
-                        "0.058631, 0.059894, 0.063359, 0.072840, 0.098555, 0.16749, 0.35075");
+                    values ("0.024643, 0.026093, 0.029843, 0.039605, 0.065435, 0.13417, 0.31586", \
+                        "0.024528, 0.025973, 0.029731, 0.039512, 0.065359, 0.13410, 0.31580", \
+                        "0.024683, 0.026118, 0.029881, 0.039705, 0.065598, 0.13437, 0.31609", \
+                        "0.025727, 0.027139, 0.030879, 0.040716, 0.066670, 0.13549, 0.31727", \
+                        "0.028925, 0.030300, 0.033980, 0.043782, 0.069760, 0.13865, 0.32057", \
+                        "0.036775, 0.038093, 0.041693, 0.051383, 0.077314, 0.14626, 0.32846", \
+                        "0.054538, 0.055820, 0.059315, 0.068821, 0.094539, 0.16342, 0.34614");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047447, 0.046192, 0.042813, 0.033446, 0.0078745, -0.060848, -0.24452", \
-                        "0.046157, 0.044888, 0.041486, 0.032117, 0.0065291, -0.062162, -0.24583", \
-                        "0.045142, 0.043858, 0.040447, 0.031069, 0.0054975, -0.063209, -0.24687", \
-                        "0.044992, 0.043715, 0.040287, 0.030889, 0.0053136, -0.063385, -0.24703", \
-                        "0.045934, 0.044661, 0.041215, 0.031829, 0.0062525, -0.062428, -0.24609", \
-                        "0.048551, 0.047271, 0.043818, 0.034415, 0.0088521, -0.059833, -0.24345", \
-                        "0.056441, 0.055149, 0.051684, 0.042284, 0.016724, -0.051961, -0.23560");
+                    values ("0.043998, 0.042722, 0.039284, 0.029866, 0.0042559, -0.064479, -0.24815", \
+                        "0.042810, 0.041530, 0.038087, 0.028666, 0.0030603, -0.065665, -0.24934", \
+                        "0.041816, 0.040531, 0.037075, 0.027643, 0.0020359, -0.066684, -0.25036", \
+                        "0.041666, 0.040373, 0.036908, 0.027465, 0.0018529, -0.066866, -0.25053", \
+                        "0.042460, 0.041171, 0.037700, 0.028251, 0.0026524, -0.066045, -0.24971", \
+                        "0.044902, 0.043604, 0.040124, 0.030664, 0.0050654, -0.063629, -0.24726", \
+                        "0.052618, 0.051313, 0.047830, 0.038383, 0.012801, -0.055893, -0.23954");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.076090, 0.090950, 0.12855, 0.22465, 0.47700, 1.1484, 2.9402", \
-                        "0.080376, 0.095230, 0.13280, 0.22913, 0.48165, 1.1532, 2.9450", \
-                        "0.089561, 0.10426, 0.14176, 0.23845, 0.49152, 1.1634, 2.9553", \
-                        "0.10539, 0.11990, 0.15708, 0.25374, 0.50733, 1.1797, 2.9719", \
-                        "0.12868, 0.14315, 0.18010, 0.27642, 0.53004, 1.2030, 2.9956", \
-                        "0.16208, 0.17673, 0.21327, 0.30851, 0.56169, 1.2348, 3.0280", \
-                        "0.20639, 0.22260, 0.25935, 0.35274, 0.60379, 1.2760, 3.0694");
+                    values ("0.085440, 0.10064, 0.13928, 0.23940, 0.50312, 1.2051, 3.0787", \
+                        "0.089835, 0.10502, 0.14370, 0.24408, 0.50789, 1.2099, 3.0836", \
+                        "0.099005, 0.11413, 0.15294, 0.25364, 0.51796, 1.2202, 3.0940", \
+                        "0.11489, 0.12984, 0.16844, 0.26932, 0.53419, 1.2369, 3.1108", \
+                        "0.13836, 0.15331, 0.19166, 0.29240, 0.55741, 1.2607, 3.1350", \
+                        "0.17216, 0.18709, 0.22493, 0.32460, 0.58947, 1.2930, 3.1677", \
+                        "0.21713, 0.23279, 0.27027, 0.36822, 0.63108, 1.3341, 3.2089");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22749, 0.23533, 0.25242, 0.28660, 0.35613, 0.51686, 0.93490", \
-                        "0.22774, 0.23558, 0.25262, 0.28681, 0.35636, 0.51711, 0.93526", \
-                        "0.23611, 0.24391, 0.26093, 0.29509, 0.36463, 0.52541, 0.94355", \
-                        "0.26035, 0.26812, 0.28509, 0.31924, 0.38877, 0.54955, 0.96757", \
-                        "0.30079, 0.30857, 0.32554, 0.35967, 0.42923, 0.59004, 1.0082", \
-                        "0.36048, 0.36836, 0.38544, 0.41983, 0.48991, 0.65136, 1.0696", \
-                        "0.46586, 0.47376, 0.49103, 0.52578, 0.59633, 0.75831, 1.1779");
+                    values ("0.23676, 0.24452, 0.26182, 0.29741, 0.37157, 0.54591, 1.0012", \
+                        "0.23661, 0.24442, 0.26171, 0.29730, 0.37148, 0.54587, 1.0012", \
+                        "0.24435, 0.25209, 0.26934, 0.30489, 0.37908, 0.55345, 1.0087", \
+                        "0.26750, 0.27525, 0.29247, 0.32799, 0.40216, 0.57655, 1.0319", \
+                        "0.30599, 0.31370, 0.33088, 0.36638, 0.44056, 0.61495, 1.0704", \
+                        "0.36337, 0.37112, 0.38846, 0.42426, 0.49910, 0.67427, 1.1297", \
+                        "0.46745, 0.47534, 0.49290, 0.52920, 0.60460, 0.78034, 1.2375");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062077, 0.080608, 0.13038, 0.26369, 0.62035, 1.5736, 4.1189", \
-                        "0.062083, 0.080827, 0.13034, 0.26355, 0.62025, 1.5736, 4.1188", \
-                        "0.062143, 0.080859, 0.13062, 0.26371, 0.62039, 1.5735, 4.1190", \
-                        "0.062717, 0.081253, 0.13079, 0.26366, 0.62027, 1.5734, 4.1190", \
-                        "0.064844, 0.082923, 0.13177, 0.26417, 0.62032, 1.5735, 4.1190", \
-                        "0.071479, 0.087627, 0.13385, 0.26450, 0.62074, 1.5736, 4.1191", \
-                        "0.085726, 0.099439, 0.13984, 0.26567, 0.62129, 1.5742, 4.1189");
+                    values ("0.073625, 0.093279, 0.14584, 0.28629, 0.66181, 1.6645, 4.3428", \
+                        "0.073621, 0.093197, 0.14572, 0.28616, 0.66178, 1.6646, 4.3428", \
+                        "0.073650, 0.093271, 0.14571, 0.28633, 0.66183, 1.6646, 4.3428", \
+                        "0.074365, 0.093766, 0.14592, 0.28626, 0.66183, 1.6647, 4.3429", \
+                        "0.076195, 0.095188, 0.14703, 0.28674, 0.66169, 1.6647, 4.3428", \
+                        "0.081600, 0.098936, 0.14844, 0.28712, 0.66240, 1.6647, 4.3428", \
+                        "0.093372, 0.10824, 0.15278, 0.28749, 0.66269, 1.6655, 4.3429");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034148, 0.039401, 0.051953, 0.080959, 0.15324, 0.35325, 0.90978", \
-                        "0.034117, 0.039458, 0.051982, 0.080974, 0.15325, 0.35323, 0.90999", \
-                        "0.034162, 0.039454, 0.052001, 0.081046, 0.15326, 0.35335, 0.90990", \
-                        "0.034162, 0.039484, 0.052017, 0.080994, 0.15326, 0.35322, 0.90994", \
-                        "0.034183, 0.039494, 0.052045, 0.081026, 0.15328, 0.35327, 0.91000", \
-                        "0.034523, 0.039844, 0.052525, 0.081689, 0.15432, 0.35411, 0.90969", \
-                        "0.035150, 0.040520, 0.053270, 0.082566, 0.15510, 0.35515, 0.91167");
+                    values ("0.038048, 0.043575, 0.057062, 0.089106, 0.17061, 0.39611, 1.0190", \
+                        "0.038052, 0.043581, 0.057061, 0.089124, 0.17055, 0.39613, 1.0190", \
+                        "0.038059, 0.043561, 0.057073, 0.089148, 0.17067, 0.39590, 1.0184", \
+                        "0.038040, 0.043601, 0.057073, 0.089124, 0.17067, 0.39596, 1.0192", \
+                        "0.038025, 0.043588, 0.057065, 0.089114, 0.17059, 0.39592, 1.0193", \
+                        "0.038494, 0.044049, 0.057684, 0.089919, 0.17186, 0.39686, 1.0194", \
+                        "0.039346, 0.044988, 0.058631, 0.091005, 0.17271, 0.39807, 1.0204");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068586, 0.082525, 0.11883, 0.21396, 0.46576, 1.1370, 2.9287", \
-                        "0.072140, 0.086134, 0.12269, 0.21830, 0.47066, 1.1421, 2.9339", \
-                        "0.081587, 0.095386, 0.13178, 0.22762, 0.48060, 1.1526, 2.9447", \
-                        "0.10138, 0.11557, 0.15172, 0.24727, 0.50055, 1.1732, 2.9657", \
-                        "0.13064, 0.14959, 0.19376, 0.29277, 0.54562, 1.2187, 3.0118", \
-                        "0.18132, 0.20662, 0.26458, 0.38870, 0.65326, 1.3250, 3.1179", \
-                        "0.28395, 0.31733, 0.39357, 0.55527, 0.88408, 1.5782, 3.3669");
+                    values ("0.078522, 0.093254, 0.13138, 0.23095, 0.49440, 1.1963, 3.0699", \
+                        "0.081951, 0.096727, 0.13514, 0.23535, 0.49923, 1.2014, 3.0751", \
+                        "0.091105, 0.10576, 0.14410, 0.24459, 0.50920, 1.2118, 3.0857", \
+                        "0.11106, 0.12563, 0.16365, 0.26397, 0.52897, 1.2323, 3.1067", \
+                        "0.14256, 0.16152, 0.20648, 0.30885, 0.57361, 1.2774, 3.1525", \
+                        "0.19757, 0.22230, 0.28002, 0.40623, 0.68017, 1.3828, 3.2579", \
+                        "0.30708, 0.33925, 0.41424, 0.57679, 0.91311, 1.6341, 3.5049");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020054, 0.023603, 0.032557, 0.055271, 0.11442, 0.27120, 0.68915", \
-                        "0.024611, 0.028109, 0.037037, 0.059767, 0.11894, 0.27574, 0.69374", \
-                        "0.034605, 0.038690, 0.047841, 0.070459, 0.12962, 0.28644, 0.70437", \
-                        "0.047341, 0.053590, 0.067558, 0.095409, 0.15463, 0.31130, 0.72918", \
-                        "0.059962, 0.069456, 0.090905, 0.13388, 0.21192, 0.36917, 0.78672", \
-                        "0.064847, 0.079115, 0.11156, 0.17737, 0.29766, 0.50275, 0.92009", \
-                        "0.041237, 0.062475, 0.11107, 0.21060, 0.39430, 0.70994, 1.2309");
+                    values ("0.023368, 0.027251, 0.037061, 0.061970, 0.12680, 0.29851, 0.75554", \
+                        "0.027834, 0.031690, 0.041495, 0.066437, 0.13131, 0.30303, 0.76012", \
+                        "0.038458, 0.042626, 0.052227, 0.077081, 0.14198, 0.31370, 0.77068", \
+                        "0.053184, 0.059459, 0.073652, 0.10228, 0.16690, 0.33852, 0.79556", \
+                        "0.068976, 0.078450, 0.10004, 0.14397, 0.22474, 0.39596, 0.85276", \
+                        "0.078656, 0.092792, 0.12527, 0.19218, 0.31617, 0.52961, 0.98521", \
+                        "0.062108, 0.083022, 0.13141, 0.23216, 0.42089, 0.74833, 1.2933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060354, 0.079280, 0.12956, 0.26331, 0.62033, 1.5735, 4.1190", \
-                        "0.060390, 0.079325, 0.12960, 0.26333, 0.62035, 1.5736, 4.1189", \
-                        "0.060572, 0.079196, 0.12959, 0.26333, 0.62032, 1.5735, 4.1189", \
-                        "0.066620, 0.083393, 0.13074, 0.26325, 0.62031, 1.5736, 4.1189", \
-                        "0.091444, 0.10828, 0.14981, 0.26987, 0.62030, 1.5735, 4.1190", \
-                        "0.13524, 0.15479, 0.20345, 0.31922, 0.63659, 1.5735, 4.1188", \
-                        "0.20524, 0.22897, 0.28899, 0.42962, 0.74579, 1.6037, 4.1190");
+                    values ("0.072681, 0.092536, 0.14547, 0.28626, 0.66181, 1.6647, 4.3428", \
+                        "0.072642, 0.092581, 0.14556, 0.28624, 0.66173, 1.6646, 4.3429", \
+                        "0.072613, 0.092469, 0.14534, 0.28627, 0.66175, 1.6646, 4.3429", \
+                        "0.077511, 0.095692, 0.14590, 0.28619, 0.66180, 1.6647, 4.3429", \
+                        "0.10319, 0.12049, 0.16375, 0.29176, 0.66178, 1.6646, 4.3429", \
+                        "0.14874, 0.16827, 0.21849, 0.33867, 0.67618, 1.6646, 4.3430", \
+                        "0.22359, 0.24704, 0.30714, 0.45138, 0.78115, 1.6909, 4.3428");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016852, 0.021050, 0.032088, 0.061405, 0.13998, 0.34996, 0.91074", \
-                        "0.016819, 0.020870, 0.031957, 0.061377, 0.13999, 0.34992, 0.91086", \
-                        "0.022271, 0.025244, 0.034242, 0.061518, 0.13996, 0.34995, 0.91059", \
-                        "0.035085, 0.039434, 0.049361, 0.071349, 0.14116, 0.34991, 0.91080", \
-                        "0.057926, 0.064403, 0.078896, 0.10810, 0.16637, 0.35211, 0.91070", \
-                        "0.099256, 0.10898, 0.13074, 0.17372, 0.25318, 0.40814, 0.91319", \
-                        "0.17580, 0.19173, 0.22529, 0.28964, 0.40627, 0.61099, 1.0256");
+                    values ("0.021143, 0.025819, 0.038310, 0.071522, 0.16033, 0.39636, 1.0256", \
+                        "0.020830, 0.025463, 0.038189, 0.071530, 0.16032, 0.39631, 1.0261", \
+                        "0.025562, 0.029200, 0.039855, 0.071400, 0.16032, 0.39631, 1.0252", \
+                        "0.039775, 0.044177, 0.054609, 0.080039, 0.16103, 0.39658, 1.0261", \
+                        "0.064702, 0.071151, 0.085986, 0.11666, 0.18345, 0.39775, 1.0262", \
+                        "0.10964, 0.11952, 0.14086, 0.18501, 0.26954, 0.44742, 1.0269", \
+                        "0.19223, 0.20718, 0.24066, 0.30589, 0.42666, 0.64715, 1.1251");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.010840, 0.012260, 0.015974, 0.025717, 0.051541, 0.12031, 0.30278", \
-                        "0.010641, 0.012069, 0.015813, 0.025612, 0.051495, 0.12030, 0.30278", \
-                        "0.010486, 0.011891, 0.015618, 0.025444, 0.051406, 0.12025, 0.30277", \
-                        "0.010366, 0.011760, 0.015453, 0.025242, 0.051222, 0.12016, 0.30273", \
-                        "0.010432, 0.011791, 0.015423, 0.025127, 0.051044, 0.12001, 0.30273", \
-                        "0.011646, 0.012877, 0.016284, 0.025685, 0.051264, 0.12001, 0.30278", \
-                        "0.015992, 0.017027, 0.020029, 0.028751, 0.053401, 0.12117, 0.30346");
+                    values ("0.012131, 0.013552, 0.017257, 0.026979, 0.052789, 0.12152, 0.30321", \
+                        "0.011936, 0.013366, 0.017104, 0.026886, 0.052746, 0.12150, 0.30321", \
+                        "0.011764, 0.013176, 0.016907, 0.026729, 0.052657, 0.12146, 0.30321", \
+                        "0.011636, 0.013028, 0.016724, 0.026525, 0.052502, 0.12138, 0.30321", \
+                        "0.011675, 0.013034, 0.016672, 0.026389, 0.052319, 0.12126, 0.30323", \
+                        "0.012853, 0.014082, 0.017491, 0.026894, 0.052501, 0.12125, 0.30336", \
+                        "0.017117, 0.018154, 0.021151, 0.029862, 0.054532, 0.12234, 0.30414");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00089791, -0.00046475, -0.0040687, -0.013710, -0.039460, -0.10823, -0.29190", \
-                        "0.00075144, -0.00058165, -0.0041783, -0.013796, -0.039539, -0.10830, -0.29197", \
-                        "0.00059963, -0.00072684, -0.0042916, -0.013876, -0.039589, -0.10835, -0.29202", \
-                        "0.00052903, -0.00079887, -0.0043651, -0.013941, -0.039639, -0.10838, -0.29204", \
-                        "0.00087059, -0.00050966, -0.0041631, -0.013831, -0.039584, -0.10836, -0.29203", \
-                        "0.0024402, 0.00095725, -0.0029085, -0.012923, -0.039031, -0.10806, -0.29188", \
-                        "0.0070354, 0.0054126, 0.0012197, -0.0094672, -0.036575, -0.10658, -0.29109");
+                    values ("0.00084824, -0.00049850, -0.0041018, -0.013738, -0.039486, -0.10826, -0.29193", \
+                        "0.00072165, -0.00061614, -0.0042048, -0.013826, -0.039565, -0.10833, -0.29200", \
+                        "0.00057794, -0.00074951, -0.0043172, -0.013911, -0.039628, -0.10838, -0.29205", \
+                        "0.00050388, -0.00082816, -0.0043961, -0.013974, -0.039671, -0.10841, -0.29207", \
+                        "0.00079885, -0.00057503, -0.0042208, -0.013878, -0.039620, -0.10839, -0.29207", \
+                        "0.0022665, 0.00079488, -0.0030472, -0.013032, -0.039108, -0.10811, -0.29192", \
+                        "0.0066649, 0.0050619, 0.00089523, -0.0097390, -0.036776, -0.10671, -0.29117");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_125C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.068586, 0.082525, 0.11883, 0.21396, 0.46576, 1.1370, 2.9287", \
-                        "0.072140, 0.086134, 0.12269, 0.21830, 0.47066, 1.1421, 2.9339", \
-                        "0.081587, 0.095386, 0.13178, 0.22762, 0.48060, 1.1526, 2.9447", \
-                        "0.10138, 0.11557, 0.15172, 0.24727, 0.50055, 1.1732, 2.9657", \
-                        "0.13064, 0.14959, 0.19376, 0.29277, 0.54562, 1.2187, 3.0118", \
-                        "0.18132, 0.20662, 0.26458, 0.38870, 0.65326, 1.3250, 3.1179", \
-                        "0.28395, 0.31733, 0.39357, 0.55527, 0.88408, 1.5782, 3.3669");
+                    values ("0.078522, 0.093254, 0.13138, 0.23095, 0.49440, 1.1963, 3.0699", \
+                        "0.081951, 0.096727, 0.13514, 0.23535, 0.49923, 1.2014, 3.0751", \
+                        "0.091105, 0.10576, 0.14410, 0.24459, 0.50920, 1.2118, 3.0857", \
+                        "0.11106, 0.12563, 0.16365, 0.26397, 0.52897, 1.2323, 3.1067", \
+                        "0.14256, 0.16152, 0.20648, 0.30885, 0.57361, 1.2774, 3.1525", \
+                        "0.19757, 0.22230, 0.28002, 0.40623, 0.68017, 1.3828, 3.2579", \
+                        "0.30708, 0.33925, 0.41424, 0.57679, 0.91311, 1.6341, 3.5049");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020054, 0.023603, 0.032557, 0.055271, 0.11442, 0.27120, 0.68915", \
-                        "0.024611, 0.028109, 0.037037, 0.059767, 0.11894, 0.27574, 0.69374", \
-                        "0.034605, 0.038690, 0.047841, 0.070459, 0.12962, 0.28644, 0.70437", \
-                        "0.047341, 0.053590, 0.067558, 0.095409, 0.15463, 0.31130, 0.72918", \
-                        "0.059962, 0.069456, 0.090905, 0.13388, 0.21192, 0.36917, 0.78672", \
-                        "0.064847, 0.079115, 0.11156, 0.17737, 0.29766, 0.50275, 0.92009", \
-                        "0.041237, 0.062475, 0.11107, 0.21060, 0.39430, 0.70994, 1.2309");
+                    values ("0.023368, 0.027251, 0.037061, 0.061970, 0.12680, 0.29851, 0.75554", \
+                        "0.027834, 0.031690, 0.041495, 0.066437, 0.13131, 0.30303, 0.76012", \
+                        "0.038458, 0.042626, 0.052227, 0.077081, 0.14198, 0.31370, 0.77068", \
+                        "0.053184, 0.059459, 0.073652, 0.10228, 0.16690, 0.33852, 0.79556", \
+                        "0.068976, 0.078450, 0.10004, 0.14397, 0.22474, 0.39596, 0.85276", \
+                        "0.078656, 0.092792, 0.12527, 0.19218, 0.31617, 0.52961, 0.98521", \
+                        "0.062108, 0.083022, 0.13141, 0.23216, 0.42089, 0.74833, 1.2933");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060354, 0.079280, 0.12956, 0.26331, 0.62033, 1.5735, 4.1190", \
-                        "0.060390, 0.079325, 0.12960, 0.26333, 0.62035, 1.5736, 4.1189", \
-                        "0.060572, 0.079196, 0.12959, 0.26333, 0.62032, 1.5735, 4.1189", \
-                        "0.066620, 0.083393, 0.13074, 0.26325, 0.62031, 1.5736, 4.1189", \
-                        "0.091444, 0.10828, 0.14981, 0.26987, 0.62030, 1.5735, 4.1190", \
-                        "0.13524, 0.15479, 0.20345, 0.31922, 0.63659, 1.5735, 4.1188", \
-                        "0.20524, 0.22897, 0.28899, 0.42962, 0.74579, 1.6037, 4.1190");
+                    values ("0.072681, 0.092536, 0.14547, 0.28626, 0.66181, 1.6647, 4.3428", \
+                        "0.072642, 0.092581, 0.14556, 0.28624, 0.66173, 1.6646, 4.3429", \
+                        "0.072613, 0.092469, 0.14534, 0.28627, 0.66175, 1.6646, 4.3429", \
+                        "0.077511, 0.095692, 0.14590, 0.28619, 0.66180, 1.6647, 4.3429", \
+                        "0.10319, 0.12049, 0.16375, 0.29176, 0.66178, 1.6646, 4.3429", \
+                        "0.14874, 0.16827, 0.21849, 0.33867, 0.67618, 1.6646, 4.3430", \
+                        "0.22359, 0.24704, 0.30714, 0.45138, 0.78115, 1.6909, 4.3428");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.016852, 0.021050, 0.032088, 0.061405, 0.13998, 0.34996, 0.91074", \
-                        "0.016819, 0.020870, 0.031957, 0.061377, 0.13999, 0.34992, 0.91086", \
-                        "0.022271, 0.025244, 0.034242, 0.061518, 0.13996, 0.34995, 0.91059", \
-                        "0.035085, 0.039434, 0.049361, 0.071349, 0.14116, 0.34991, 0.91080", \
-                        "0.057926, 0.064403, 0.078896, 0.10810, 0.16637, 0.35211, 0.91070", \
-                        "0.099256, 0.10898, 0.13074, 0.17372, 0.25318, 0.40814, 0.91319", \
-                        "0.17580, 0.19173, 0.22529, 0.28964, 0.40627, 0.61099, 1.0256");
+                    values ("0.021143, 0.025819, 0.038310, 0.071522, 0.16033, 0.39636, 1.0256", \
+                        "0.020830, 0.025463, 0.038189, 0.071530, 0.16032, 0.39631, 1.0261", \
+                        "0.025562, 0.029200, 0.039855, 0.071400, 0.16032, 0.39631, 1.0252", \
+                        "0.039775, 0.044177, 0.054609, 0.080039, 0.16103, 0.39658, 1.0261", \
+                        "0.064702, 0.071151, 0.085986, 0.11666, 0.18345, 0.39775, 1.0262", \
+                        "0.10964, 0.11952, 0.14086, 0.18501, 0.26954, 0.44742, 1.0269", \
+                        "0.19223, 0.20718, 0.24066, 0.30589, 0.42666, 0.64715, 1.1251");
                 }
             }
         }

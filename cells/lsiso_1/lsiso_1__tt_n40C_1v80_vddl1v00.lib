@@ -54,15 +54,15 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v00") {
         area : 47.546;
         cell_leakage_power : 0.021192;
         leakage_power () {
-            value : 0.020647;
+            value : 0.020648;
             when : "!A&!SLEEP";
         }
         leakage_power () {
-            value : 0.020647;
+            value : 0.020648;
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.021249;
+            value : 0.021250;
             when : "A&!SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v00") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0038706;
-            rise_capacitance : 0.0042336;
-            fall_capacitance : 0.0035076;
+            capacitance : 0.0039326;
+            rise_capacitance : 0.0042707;
+            fall_capacitance : 0.0035944;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v00") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021143;
-            rise_capacitance : 0.0021092;
-            fall_capacitance : 0.0021194;
+            capacitance : 0.0022275;
+            rise_capacitance : 0.0022234;
+            fall_capacitance : 0.0022316;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.053237;
+            max_capacitance : 0.049186;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.36172, 0.38399, 0.42982, 0.54861, 0.86731, 1.7161, 3.9765", \
-                        "0.36896, 0.39124, 0.43707, 0.55578, 0.87464, 1.7235, 3.9838", \
-                        "0.38682, 0.40923, 0.45515, 0.57384, 0.89274, 1.7416, 4.0019", \
-                        "0.43208, 0.45443, 0.50033, 0.61906, 0.93774, 1.7866, 4.0470", \
-                        "0.54197, 0.56420, 0.61011, 0.72884, 1.0472, 1.8958, 4.1565", \
-                        "0.81737, 0.83947, 0.88523, 1.0037, 1.3216, 2.1697, 4.4308", \
-                        "1.4841, 1.5064, 1.5519, 1.6700, 1.9870, 2.8346, 5.0957");
+                    values ("0.36905, 0.38923, 0.43661, 0.56214, 0.89596, 1.7828, 4.1451", \
+                        "0.37664, 0.39682, 0.44419, 0.56969, 0.90352, 1.7904, 4.1528", \
+                        "0.39548, 0.41559, 0.46292, 0.58842, 0.92232, 1.8092, 4.1715", \
+                        "0.44121, 0.46126, 0.50859, 0.63401, 0.96782, 1.8548, 4.2172", \
+                        "0.54949, 0.56949, 0.61674, 0.74220, 1.0756, 1.9625, 4.3251", \
+                        "0.81412, 0.83401, 0.88125, 1.0065, 1.3393, 2.2259, 4.5889", \
+                        "1.4591, 1.4789, 1.5259, 1.6505, 1.9828, 2.8687, 5.2320");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("5.8043, 5.8115, 5.8268, 5.8565, 5.9146, 6.0469, 6.3755", \
-                        "5.7967, 5.8040, 5.8194, 5.8494, 5.9076, 6.0399, 6.3685", \
-                        "5.7884, 5.7960, 5.8115, 5.8415, 5.8999, 6.0322, 6.3609", \
-                        "5.7959, 5.8031, 5.8183, 5.8485, 5.9070, 6.0394, 6.3682", \
-                        "5.8683, 5.8758, 5.8908, 5.9205, 5.9788, 6.1112, 6.4398", \
-                        "6.1011, 6.1089, 6.1248, 6.1524, 6.2107, 6.3492, 6.6751", \
-                        "6.7000, 6.7066, 6.7224, 6.7520, 6.8101, 6.9466, 7.2738");
+                    values ("5.1880, 5.1951, 5.2105, 5.2414, 5.3041, 5.4500, 5.8172", \
+                        "5.1811, 5.1882, 5.2038, 5.2348, 5.2976, 5.4434, 5.8104", \
+                        "5.1749, 5.1820, 5.1977, 5.2290, 5.2919, 5.4375, 5.8045", \
+                        "5.1857, 5.1931, 5.2085, 5.2398, 5.3024, 5.4483, 5.8158", \
+                        "5.2600, 5.2668, 5.2832, 5.3131, 5.3767, 5.5243, 5.8896", \
+                        "5.4962, 5.5031, 5.5197, 5.5485, 5.6127, 5.7634, 6.1282", \
+                        "6.0976, 6.1039, 6.1197, 6.1509, 6.2137, 6.3632, 6.7294");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11916, 0.12685, 0.16414, 0.31119, 0.73672, 1.8761, 4.9189", \
-                        "0.11901, 0.12679, 0.16410, 0.31119, 0.73672, 1.8761, 4.9189", \
-                        "0.11848, 0.12663, 0.16388, 0.31112, 0.73670, 1.8761, 4.9189", \
-                        "0.11820, 0.12644, 0.16401, 0.31101, 0.73674, 1.8761, 4.9189", \
-                        "0.11746, 0.12574, 0.16362, 0.31122, 0.73674, 1.8761, 4.9188", \
-                        "0.11650, 0.12460, 0.16349, 0.31128, 0.73682, 1.8761, 4.9189", \
-                        "0.11637, 0.12474, 0.16363, 0.31101, 0.73669, 1.8762, 4.9189");
+                    values ("0.11640, 0.12885, 0.17583, 0.33581, 0.78246, 1.9764, 5.1650", \
+                        "0.11575, 0.12846, 0.17571, 0.33587, 0.78247, 1.9763, 5.1649", \
+                        "0.11582, 0.12843, 0.17534, 0.33585, 0.78234, 1.9765, 5.1650", \
+                        "0.11526, 0.12812, 0.17553, 0.33571, 0.78246, 1.9765, 5.1649", \
+                        "0.11474, 0.12773, 0.17523, 0.33587, 0.78249, 1.9765, 5.1651", \
+                        "0.11324, 0.12680, 0.17507, 0.33599, 0.78255, 1.9765, 5.1649", \
+                        "0.11254, 0.12600, 0.17481, 0.33590, 0.78269, 1.9766, 5.1650");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031948, 0.036105, 0.046027, 0.068514, 0.12348, 0.27391, 0.69710", \
-                        "0.032002, 0.036167, 0.046033, 0.068539, 0.12348, 0.27393, 0.69712", \
-                        "0.031988, 0.036229, 0.046015, 0.068555, 0.12348, 0.27392, 0.69712", \
-                        "0.031942, 0.036235, 0.046017, 0.068562, 0.12348, 0.27393, 0.69712", \
-                        "0.032062, 0.036308, 0.046066, 0.068575, 0.12350, 0.27392, 0.69710", \
-                        "0.032063, 0.036268, 0.046085, 0.068597, 0.12348, 0.27393, 0.69712", \
-                        "0.032066, 0.036336, 0.046098, 0.068602, 0.12350, 0.27393, 0.69714");
+                    values ("0.034984, 0.039317, 0.049943, 0.075231, 0.13857, 0.31250, 0.79723", \
+                        "0.034966, 0.039275, 0.049924, 0.075202, 0.13857, 0.31254, 0.79723", \
+                        "0.034969, 0.039288, 0.049953, 0.075244, 0.13856, 0.31256, 0.79722", \
+                        "0.034880, 0.039304, 0.049952, 0.075238, 0.13858, 0.31251, 0.79723", \
+                        "0.034972, 0.039340, 0.049957, 0.075235, 0.13859, 0.31255, 0.79723", \
+                        "0.034938, 0.039348, 0.049965, 0.075253, 0.13862, 0.31255, 0.79718", \
+                        "0.034941, 0.039317, 0.049931, 0.075273, 0.13861, 0.31252, 0.79707");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050961, 0.052183, 0.055656, 0.065334, 0.091280, 0.16024, 0.34127", \
-                        "0.050789, 0.051990, 0.055480, 0.065127, 0.091096, 0.16005, 0.34108", \
-                        "0.050555, 0.051767, 0.055255, 0.064884, 0.090872, 0.15982, 0.34087", \
-                        "0.050595, 0.051813, 0.055304, 0.064950, 0.090906, 0.15986, 0.34095", \
-                        "0.051615, 0.052811, 0.056313, 0.065955, 0.091893, 0.16083, 0.34197", \
-                        "0.057178, 0.058407, 0.061906, 0.071524, 0.097428, 0.16636, 0.34759", \
-                        "0.074955, 0.076202, 0.079677, 0.089260, 0.11507, 0.18395, 0.36529");
+                    values ("0.045547, 0.046864, 0.050477, 0.060221, 0.086211, 0.15500, 0.33451", \
+                        "0.045327, 0.046647, 0.050264, 0.060004, 0.085994, 0.15479, 0.33431", \
+                        "0.045139, 0.046457, 0.050067, 0.059809, 0.085804, 0.15460, 0.33413", \
+                        "0.045226, 0.046545, 0.050158, 0.059892, 0.085877, 0.15469, 0.33424", \
+                        "0.046036, 0.047357, 0.050964, 0.060701, 0.086648, 0.15547, 0.33509", \
+                        "0.050070, 0.051394, 0.055011, 0.064721, 0.090640, 0.15946, 0.33922", \
+                        "0.064077, 0.065413, 0.069005, 0.078662, 0.10452, 0.17329, 0.35323");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20745, 0.20621, 0.20282, 0.19350, 0.16808, 0.099848, -0.083954", \
-                        "0.20605, 0.20481, 0.20144, 0.19217, 0.16678, 0.098515, -0.085182", \
-                        "0.20363, 0.20243, 0.19906, 0.18981, 0.16435, 0.096143, -0.087651", \
-                        "0.20037, 0.19912, 0.19574, 0.18648, 0.16108, 0.092843, -0.090941", \
-                        "0.19706, 0.19582, 0.19245, 0.18310, 0.15771, 0.089513, -0.094336", \
-                        "0.19439, 0.19314, 0.18974, 0.18038, 0.15492, 0.086836, -0.096993", \
-                        "0.19223, 0.19097, 0.18756, 0.17826, 0.15285, 0.084584, -0.099184");
+                    values ("0.17059, 0.16933, 0.16591, 0.15654, 0.13104, 0.062700, -0.12110", \
+                        "0.16931, 0.16805, 0.16465, 0.15529, 0.12980, 0.061454, -0.12236", \
+                        "0.16715, 0.16590, 0.16252, 0.15318, 0.12770, 0.059342, -0.12448", \
+                        "0.16419, 0.16297, 0.15956, 0.15023, 0.12472, 0.056388, -0.12739", \
+                        "0.16120, 0.15994, 0.15651, 0.14712, 0.12169, 0.053352, -0.13049", \
+                        "0.15877, 0.15747, 0.15406, 0.14468, 0.11916, 0.050901, -0.13292", \
+                        "0.15683, 0.15557, 0.15210, 0.14277, 0.11729, 0.048874, -0.13486");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.36172, 0.38399, 0.42982, 0.54861, 0.86731, 1.7161, 3.9765", \
-                        "0.36896, 0.39124, 0.43707, 0.55578, 0.87464, 1.7235, 3.9838", \
-                        "0.38682, 0.40923, 0.45515, 0.57384, 0.89274, 1.7416, 4.0019", \
-                        "0.43208, 0.45443, 0.50033, 0.61906, 0.93774, 1.7866, 4.0470", \
-                        "0.54197, 0.56420, 0.61011, 0.72884, 1.0472, 1.8958, 4.1565", \
-                        "0.81737, 0.83947, 0.88523, 1.0037, 1.3216, 2.1697, 4.4308", \
-                        "1.4841, 1.5064, 1.5519, 1.6700, 1.9870, 2.8346, 5.0957");
+                    values ("0.36905, 0.38923, 0.43661, 0.56214, 0.89596, 1.7828, 4.1451", \
+                        "0.37664, 0.39682, 0.44419, 0.56969, 0.90352, 1.7904, 4.1528", \
+                        "0.39548, 0.41559, 0.46292, 0.58842, 0.92232, 1.8092, 4.1715", \
+                        "0.44121, 0.46126, 0.50859, 0.63401, 0.96782, 1.8548, 4.2172", \
+                        "0.54949, 0.56949, 0.61674, 0.74220, 1.0756, 1.9625, 4.3251", \
+                        "0.81412, 0.83401, 0.88125, 1.0065, 1.3393, 2.2259, 4.5889", \
+                        "1.4591, 1.4789, 1.5259, 1.6505, 1.9828, 2.8687, 5.2320");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("5.8043, 5.8115, 5.8268, 5.8565, 5.9146, 6.0469, 6.3755", \
-                        "5.7967, 5.8040, 5.8194, 5.8494, 5.9076, 6.0399, 6.3685", \
-                        "5.7884, 5.7960, 5.8115, 5.8415, 5.8999, 6.0322, 6.3609", \
-                        "5.7959, 5.8031, 5.8183, 5.8485, 5.9070, 6.0394, 6.3682", \
-                        "5.8683, 5.8758, 5.8908, 5.9205, 5.9788, 6.1112, 6.4398", \
-                        "6.1011, 6.1089, 6.1248, 6.1524, 6.2107, 6.3492, 6.6751", \
-                        "6.7000, 6.7066, 6.7224, 6.7520, 6.8101, 6.9466, 7.2738");
+                    values ("5.1880, 5.1951, 5.2105, 5.2414, 5.3041, 5.4500, 5.8172", \
+                        "5.1811, 5.1882, 5.2038, 5.2348, 5.2976, 5.4434, 5.8104", \
+                        "5.1749, 5.1820, 5.1977, 5.2290, 5.2919, 5.4375, 5.8045", \
+                        "5.1857, 5.1931, 5.2085, 5.2398, 5.3024, 5.4483, 5.8158", \
+                        "5.2600, 5.2668, 5.2832, 5.3131, 5.3767, 5.5243, 5.8896", \
+                        "5.4962, 5.5031, 5.5197, 5.5485, 5.6127, 5.7634, 6.1282", \
+                        "6.0976, 6.1039, 6.1197, 6.1509, 6.2137, 6.3632, 6.7294");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11916, 0.12685, 0.16414, 0.31119, 0.73672, 1.8761, 4.9189", \
-                        "0.11901, 0.12679, 0.16410, 0.31119, 0.73672, 1.8761, 4.9189", \
-                        "0.11848, 0.12663, 0.16388, 0.31112, 0.73670, 1.8761, 4.9189", \
-                        "0.11820, 0.12644, 0.16401, 0.31101, 0.73674, 1.8761, 4.9189", \
-                        "0.11746, 0.12574, 0.16362, 0.31122, 0.73674, 1.8761, 4.9188", \
-                        "0.11650, 0.12460, 0.16349, 0.31128, 0.73682, 1.8761, 4.9189", \
-                        "0.11637, 0.12474, 0.16363, 0.31101, 0.73669, 1.8762, 4.9189");
+                    values ("0.11640, 0.12885, 0.17583, 0.33581, 0.78246, 1.9764, 5.1650", \
+                        "0.11575, 0.12846, 0.17571, 0.33587, 0.78247, 1.9763, 5.1649", \
+                        "0.11582, 0.12843, 0.17534, 0.33585, 0.78234, 1.9765, 5.1650", \
+                        "0.11526, 0.12812, 0.17553, 0.33571, 0.78246, 1.9765, 5.1649", \
+                        "0.11474, 0.12773, 0.17523, 0.33587, 0.78249, 1.9765, 5.1651", \
+                        "0.11324, 0.12680, 0.17507, 0.33599, 0.78255, 1.9765, 5.1649", \
+                        "0.11254, 0.12600, 0.17481, 0.33590, 0.78269, 1.9766, 5.1650");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031948, 0.036105, 0.046027, 0.068514, 0.12348, 0.27391, 0.69710", \
-                        "0.032002, 0.036167, 0.046033, 0.068539, 0.12348, 0.27393, 0.69712", \
-                        "0.031988, 0.036229, 0.046015, 0.068555, 0.12348, 0.27392, 0.69712", \
-                        "0.031942, 0.036235, 0.046017, 0.068562, 0.12348, 0.27393, 0.69712", \
-                        "0.032062, 0.036308, 0.046066, 0.068575, 0.12350, 0.27392, 0.69710", \
-                        "0.032063, 0.036268, 0.046085, 0.068597, 0.12348, 0.27393, 0.69712", \
-                        "0.032066, 0.036336, 0.046098, 0.068602, 0.12350, 0.27393, 0.69714");
+                    values ("0.034984, 0.039317, 0.049943, 0.075231, 0.13857, 0.31250, 0.79723", \
+                        "0.034966, 0.039275, 0.049924, 0.075202, 0.13857, 0.31254, 0.79723", \
+                        "0.034969, 0.039288, 0.049953, 0.075244, 0.13856, 0.31256, 0.79722", \
+                        "0.034880, 0.039304, 0.049952, 0.075238, 0.13858, 0.31251, 0.79723", \
+                        "0.034972, 0.039340, 0.049957, 0.075235, 0.13859, 0.31255, 0.79723", \
+                        "0.034938, 0.039348, 0.049965, 0.075253, 0.13862, 0.31255, 0.79718", \
+                        "0.034941, 0.039317, 0.049931, 0.075273, 0.13861, 0.31252, 0.79707");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080588, 0.098252, 0.14409, 0.26406, 0.58166, 1.4278, 3.6864", \
-                        "0.085494, 0.10298, 0.14897, 0.26950, 0.58778, 1.4344, 3.6931", \
-                        "0.099402, 0.11667, 0.16223, 0.28273, 0.60166, 1.4489, 3.7081", \
-                        "0.13064, 0.14769, 0.19297, 0.31293, 0.63176, 1.4798, 3.7396", \
-                        "0.19580, 0.21569, 0.26288, 0.38268, 0.70101, 1.5491, 3.8097", \
-                        "0.31780, 0.34597, 0.40863, 0.54326, 0.86228, 1.7101, 3.9711", \
-                        "0.53702, 0.58307, 0.68052, 0.86819, 1.2327, 2.0831, 4.3445");
+                    values ("0.092939, 0.11145, 0.15942, 0.28487, 0.61680, 1.5012, 3.8621", \
+                        "0.097530, 0.11596, 0.16427, 0.29037, 0.62295, 1.5077, 3.8688", \
+                        "0.11101, 0.12918, 0.17724, 0.30356, 0.63690, 1.5224, 3.8837", \
+                        "0.14202, 0.16006, 0.20757, 0.33339, 0.66700, 1.5533, 3.9152", \
+                        "0.20874, 0.22891, 0.27721, 0.40264, 0.73576, 1.6224, 3.9853", \
+                        "0.33502, 0.36259, 0.42546, 0.56299, 0.89635, 1.7828, 4.1463", \
+                        "0.56362, 0.60786, 0.70358, 0.89234, 1.2663, 2.1547, 4.5187");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015474, 0.018272, 0.025347, 0.043282, 0.089943, 0.21361, 0.54328", \
-                        "0.020759, 0.023437, 0.030405, 0.048311, 0.094969, 0.21863, 0.54830", \
-                        "0.030723, 0.034368, 0.042369, 0.060140, 0.10675, 0.23039, 0.56005", \
-                        "0.044233, 0.049880, 0.062267, 0.086592, 0.13421, 0.25771, 0.58728", \
-                        "0.060035, 0.068990, 0.088591, 0.12676, 0.19454, 0.32109, 0.65028", \
-                        "0.071061, 0.085563, 0.11730, 0.17839, 0.28515, 0.46271, 0.79635", \
-                        "0.052039, 0.076431, 0.12931, 0.22969, 0.40142, 0.68074, 1.1306");
+                    values ("0.018437, 0.021584, 0.029538, 0.049691, 0.10215, 0.24121, 0.61155", \
+                        "0.023608, 0.026662, 0.034541, 0.054694, 0.10717, 0.24625, 0.61660", \
+                        "0.034584, 0.038291, 0.046554, 0.066497, 0.11897, 0.25805, 0.62835", \
+                        "0.050122, 0.055836, 0.068492, 0.093772, 0.14637, 0.28531, 0.65558", \
+                        "0.069379, 0.078278, 0.098146, 0.13749, 0.20842, 0.34839, 0.71828", \
+                        "0.085748, 0.10009, 0.13189, 0.19440, 0.30550, 0.49242, 0.86338", \
+                        "0.075004, 0.098823, 0.15126, 0.25314, 0.43091, 0.72380, 1.1994");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067190, 0.089802, 0.14991, 0.30989, 0.73666, 1.8761, 4.9188", \
-                        "0.067202, 0.089779, 0.14984, 0.30986, 0.73666, 1.8761, 4.9188", \
-                        "0.067211, 0.089786, 0.14971, 0.30989, 0.73663, 1.8761, 4.9187", \
-                        "0.068033, 0.089993, 0.14978, 0.30976, 0.73667, 1.8760, 4.9189", \
-                        "0.081968, 0.10135, 0.15543, 0.31008, 0.73669, 1.8762, 4.9188", \
-                        "0.11827, 0.13975, 0.19279, 0.32959, 0.73739, 1.8761, 4.9189", \
-                        "0.19700, 0.22392, 0.28500, 0.42499, 0.78484, 1.8767, 4.9190");
+                    values ("0.080921, 0.10460, 0.16755, 0.33526, 0.78242, 1.9764, 5.1649", \
+                        "0.080851, 0.10457, 0.16747, 0.33527, 0.78237, 1.9764, 5.1650", \
+                        "0.080769, 0.10454, 0.16755, 0.33521, 0.78240, 1.9765, 5.1651", \
+                        "0.081103, 0.10456, 0.16757, 0.33527, 0.78242, 1.9765, 5.1650", \
+                        "0.093910, 0.11443, 0.17189, 0.33526, 0.78242, 1.9763, 5.1650", \
+                        "0.13183, 0.15339, 0.20816, 0.35289, 0.78246, 1.9765, 5.1649", \
+                        "0.21419, 0.24038, 0.30213, 0.44662, 0.82629, 1.9766, 5.1651");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011462, 0.014731, 0.023220, 0.045623, 0.10553, 0.26595, 0.69453", \
-                        "0.012049, 0.014909, 0.023063, 0.045587, 0.10554, 0.26597, 0.69447", \
-                        "0.017506, 0.020111, 0.026455, 0.046222, 0.10553, 0.26599, 0.69458", \
-                        "0.028055, 0.031900, 0.040337, 0.057391, 0.10794, 0.26596, 0.69446", \
-                        "0.046964, 0.052836, 0.065533, 0.090526, 0.13601, 0.27109, 0.69463", \
-                        "0.081751, 0.090942, 0.11103, 0.14849, 0.21471, 0.33265, 0.70121", \
-                        "0.14767, 0.16296, 0.19517, 0.25302, 0.35240, 0.52149, 0.82976");
+                    values ("0.014894, 0.018640, 0.028401, 0.054337, 0.12362, 0.30834, 0.80045", \
+                        "0.015076, 0.018586, 0.028256, 0.054360, 0.12368, 0.30845, 0.80057", \
+                        "0.020483, 0.023144, 0.030865, 0.054699, 0.12373, 0.30843, 0.80054", \
+                        "0.032343, 0.036261, 0.045077, 0.064378, 0.12505, 0.30843, 0.80041", \
+                        "0.053770, 0.059506, 0.072554, 0.098690, 0.15028, 0.31120, 0.80044", \
+                        "0.092306, 0.10172, 0.12143, 0.15986, 0.23025, 0.36559, 0.80356", \
+                        "0.16449, 0.17973, 0.21090, 0.26985, 0.37410, 0.55540, 0.91535");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0099441, 0.011366, 0.015092, 0.024852, 0.050687, 0.11943, 0.30070", \
-                        "0.0097756, 0.011181, 0.014930, 0.024751, 0.050624, 0.11940, 0.30069", \
-                        "0.0096579, 0.011050, 0.014751, 0.024561, 0.050492, 0.11935, 0.30068", \
-                        "0.0095766, 0.010959, 0.014625, 0.024366, 0.050331, 0.11924, 0.30067", \
-                        "0.0095219, 0.010895, 0.014548, 0.024264, 0.050158, 0.11908, 0.30065", \
-                        "0.0094838, 0.010851, 0.014494, 0.024184, 0.050039, 0.11891, 0.30067", \
-                        "0.0094682, 0.010829, 0.014463, 0.024140, 0.049964, 0.11881, 0.30085");
+                    values ("0.011232, 0.012655, 0.016366, 0.026103, 0.051919, 0.12057, 0.30049", \
+                        "0.011050, 0.012475, 0.016206, 0.025998, 0.051867, 0.12055, 0.30049", \
+                        "0.010912, 0.012314, 0.016024, 0.025834, 0.051766, 0.12051, 0.30049", \
+                        "0.010821, 0.012206, 0.015882, 0.025651, 0.051605, 0.12042, 0.30050", \
+                        "0.010760, 0.012135, 0.015789, 0.025514, 0.051421, 0.12028, 0.30053", \
+                        "0.010719, 0.012087, 0.015731, 0.025423, 0.051284, 0.12012, 0.30065", \
+                        "0.010696, 0.012060, 0.015694, 0.025372, 0.051201, 0.12002, 0.30100");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00039225, -0.00095123, -0.0045589, -0.014204, -0.039954, -0.10872, -0.29240", \
-                        "0.00029807, -0.0010362, -0.0046380, -0.014269, -0.040021, -0.10879, -0.29249", \
-                        "0.00017126, -0.0011569, -0.0047314, -0.014340, -0.040070, -0.10884, -0.29245", \
-                        "0.0000096912, -0.0013057, -0.0048566, -0.014423, -0.040120, -0.10886, -0.29254", \
-                        "-0.00015558, -0.0014721, -0.0050106, -0.014544, -0.040193, -0.10890, -0.29255", \
-                        "-0.00022055, -0.0015562, -0.0051266, -0.014676, -0.040297, -0.10896, -0.29258", \
-                        "-0.000084824, -0.0014481, -0.0050688, -0.014703, -0.040385, -0.10904, -0.29262");
+                    values ("0.00037021, -0.00097897, -0.0045864, -0.014227, -0.039979, -0.10875, -0.29243", \
+                        "0.00028032, -0.0010621, -0.0046598, -0.014292, -0.040039, -0.10881, -0.29249", \
+                        "0.00015634, -0.0011738, -0.0047503, -0.014359, -0.040091, -0.10886, -0.29253", \
+                        "-0.0000072148, -0.0013256, -0.0048743, -0.014444, -0.040143, -0.10889, -0.29255", \
+                        "-0.00017528, -0.0014930, -0.0050327, -0.014568, -0.040217, -0.10893, -0.29258", \
+                        "-0.00024884, -0.0015835, -0.0051530, -0.014702, -0.040320, -0.10898, -0.29260", \
+                        "-0.00013035, -0.0014903, -0.0051099, -0.014738, -0.040411, -0.10906, -0.29264");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080588, 0.098252, 0.14409, 0.26406, 0.58166, 1.4278, 3.6864", \
-                        "0.085494, 0.10298, 0.14897, 0.26950, 0.58778, 1.4344, 3.6931", \
-                        "0.099402, 0.11667, 0.16223, 0.28273, 0.60166, 1.4489, 3.7081", \
-                        "0.13064, 0.14769, 0.19297, 0.31293, 0.63176, 1.4798, 3.7396", \
-                        "0.19580, 0.21569, 0.26288, 0.38268, 0.70101, 1.5491, 3.8097", \
-                        "0.31780, 0.34597, 0.40863, 0.54326, 0.86228, 1.7101, 3.9711", \
-                        "0.53702, 0.58307, 0.68052, 0.86819, 1.2327, 2.0831, 4.3445");
+                    values ("0.092939, 0.11145, 0.15942, 0.28487, 0.61680, 1.5012, 3.8621", \
+                        "0.097530, 0.11596, 0.16427, 0.29037, 0.62295, 1.5077, 3.8688", \
+                        "0.11101, 0.12918, 0.17724, 0.30356, 0.63690, 1.5224, 3.8837", \
+                        "0.14202, 0.16006, 0.20757, 0.33339, 0.66700, 1.5533, 3.9152", \
+                        "0.20874, 0.22891, 0.27721, 0.40264, 0.73576, 1.6224, 3.9853", \
+                        "0.33502, 0.36259, 0.42546, 0.56299, 0.89635, 1.7828, 4.1463", \
+                        "0.56362, 0.60786, 0.70358, 0.89234, 1.2663, 2.1547, 4.5187");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015474, 0.018272, 0.025347, 0.043282, 0.089943, 0.21361, 0.54328", \
-                        "0.020759, 0.023437, 0.030405, 0.048311, 0.094969, 0.21863, 0.54830", \
-                        "0.030723, 0.034368, 0.042369, 0.060140, 0.10675, 0.23039, 0.56005", \
-                        "0.044233, 0.049880, 0.062267, 0.086592, 0.13421, 0.25771, 0.58728", \
-                        "0.060035, 0.068990, 0.088591, 0.12676, 0.19454, 0.32109, 0.65028", \
-                        "0.071061, 0.085563, 0.11730, 0.17839, 0.28515, 0.46271, 0.79635", \
-                        "0.052039, 0.076431, 0.12931, 0.22969, 0.40142, 0.68074, 1.1306");
+                    values ("0.018437, 0.021584, 0.029538, 0.049691, 0.10215, 0.24121, 0.61155", \
+                        "0.023608, 0.026662, 0.034541, 0.054694, 0.10717, 0.24625, 0.61660", \
+                        "0.034584, 0.038291, 0.046554, 0.066497, 0.11897, 0.25805, 0.62835", \
+                        "0.050122, 0.055836, 0.068492, 0.093772, 0.14637, 0.28531, 0.65558", \
+                        "0.069379, 0.078278, 0.098146, 0.13749, 0.20842, 0.34839, 0.71828", \
+                        "0.085748, 0.10009, 0.13189, 0.19440, 0.30550, 0.49242, 0.86338", \
+                        "0.075004, 0.098823, 0.15126, 0.25314, 0.43091, 0.72380, 1.1994");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067190, 0.089802, 0.14991, 0.30989, 0.73666, 1.8761, 4.9188", \
-                        "0.067202, 0.089779, 0.14984, 0.30986, 0.73666, 1.8761, 4.9188", \
-                        "0.067211, 0.089786, 0.14971, 0.30989, 0.73663, 1.8761, 4.9187", \
-                        "0.068033, 0.089993, 0.14978, 0.30976, 0.73667, 1.8760, 4.9189", \
-                        "0.081968, 0.10135, 0.15543, 0.31008, 0.73669, 1.8762, 4.9188", \
-                        "0.11827, 0.13975, 0.19279, 0.32959, 0.73739, 1.8761, 4.9189", \
-                        "0.19700, 0.22392, 0.28500, 0.42499, 0.78484, 1.8767, 4.9190");
+                    values ("0.080921, 0.10460, 0.16755, 0.33526, 0.78242, 1.9764, 5.1649", \
+                        "0.080851, 0.10457, 0.16747, 0.33527, 0.78237, 1.9764, 5.1650", \
+                        "0.080769, 0.10454, 0.16755, 0.33521, 0.78240, 1.9765, 5.1651", \
+                        "0.081103, 0.10456, 0.16757, 0.33527, 0.78242, 1.9765, 5.1650", \
+                        "0.093910, 0.11443, 0.17189, 0.33526, 0.78242, 1.9763, 5.1650", \
+                        "0.13183, 0.15339, 0.20816, 0.35289, 0.78246, 1.9765, 5.1649", \
+                        "0.21419, 0.24038, 0.30213, 0.44662, 0.82629, 1.9766, 5.1651");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011462, 0.014731, 0.023220, 0.045623, 0.10553, 0.26595, 0.69453", \
-                        "0.012049, 0.014909, 0.023063, 0.045587, 0.10554, 0.26597, 0.69447", \
-                        "0.017506, 0.020111, 0.026455, 0.046222, 0.10553, 0.26599, 0.69458", \
-                        "0.028055, 0.031900, 0.040337, 0.057391, 0.10794, 0.26596, 0.69446", \
-                        "0.046964, 0.052836, 0.065533, 0.090526, 0.13601, 0.27109, 0.69463", \
-                        "0.081751, 0.090942, 0.11103, 0.14849, 0.21471, 0.33265, 0.70121", \
-                        "0.14767, 0.16296, 0.19517, 0.25302, 0.35240, 0.52149, 0.82976");
+                    values ("0.014894, 0.018640, 0.028401, 0.054337, 0.12362, 0.30834, 0.80045", \
+                        "0.015076, 0.018586, 0.028256, 0.054360, 0.12368, 0.30845, 0.80057", \
+                        "0.020483, 0.023144, 0.030865, 0.054699, 0.12373, 0.30843, 0.80054", \
+                        "0.032343, 0.036261, 0.045077, 0.064378, 0.12505, 0.30843, 0.80041", \
+                        "0.053770, 0.059506, 0.072554, 0.098690, 0.15028, 0.31120, 0.80044", \
+                        "0.092306, 0.10172, 0.12143, 0.15986, 0.23025, 0.36559, 0.80356", \
+                        "0.16449, 0.17973, 0.21090, 0.26985, 0.37410, 0.55540, 0.91535");
                 }
             }
         }

@@ -62,7 +62,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v20") {
             when : "!A&SLEEP";
         }
         leakage_power () {
-            value : 0.021695;
+            value : 0.021696;
             when : "A&!SLEEP";
         }
         leakage_power () {
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v20") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0043621;
-            rise_capacitance : 0.0043664;
-            fall_capacitance : 0.0043578;
+            capacitance : 0.0044095;
+            rise_capacitance : 0.0044078;
+            fall_capacitance : 0.0044112;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v20") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021142;
-            rise_capacitance : 0.0021089;
-            fall_capacitance : 0.0021194;
+            capacitance : 0.0022275;
+            rise_capacitance : 0.0022234;
+            fall_capacitance : 0.0022316;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.053256;
+            max_capacitance : 0.049199;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11947, 0.13753, 0.18433, 0.30620, 0.62555, 1.4727, 3.7317", \
-                        "0.12674, 0.14481, 0.19156, 0.31342, 0.63281, 1.4800, 3.7390", \
-                        "0.14408, 0.16208, 0.20868, 0.33037, 0.64981, 1.4972, 3.7563", \
-                        "0.18561, 0.20345, 0.24968, 0.37097, 0.69050, 1.5384, 3.7979", \
-                        "0.28544, 0.30312, 0.34904, 0.46989, 0.78934, 1.6378, 3.8980", \
-                        "0.50986, 0.52735, 0.57272, 0.69290, 1.0118, 1.8604, 4.1214", \
-                        "1.0015, 1.0192, 1.0642, 1.1835, 1.5016, 2.3495, 4.6109");
+                    values ("0.13324, 0.15180, 0.20040, 0.32741, 0.66058, 1.5456, 3.9068", \
+                        "0.14067, 0.15923, 0.20784, 0.33489, 0.66812, 1.5532, 3.9143", \
+                        "0.15803, 0.17655, 0.22501, 0.35205, 0.68544, 1.5706, 3.9318", \
+                        "0.19932, 0.21766, 0.26580, 0.39252, 0.72624, 1.6120, 3.9734", \
+                        "0.29898, 0.31718, 0.36500, 0.49145, 0.82523, 1.7117, 4.0737", \
+                        "0.52238, 0.54043, 0.58788, 0.71372, 1.0471, 1.9339, 4.2967", \
+                        "1.0018, 1.0199, 1.0670, 1.1923, 1.5249, 2.4112, 4.7745");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63952, 0.64677, 0.66178, 0.69101, 0.74869, 0.87748, 1.2075", \
-                        "0.64349, 0.65067, 0.66571, 0.69496, 0.75262, 0.88141, 1.2113", \
-                        "0.65765, 0.66474, 0.67980, 0.70908, 0.76671, 0.89549, 1.2256", \
-                        "0.69965, 0.70668, 0.72186, 0.75105, 0.80868, 0.93747, 1.2675", \
-                        "0.80633, 0.81347, 0.82844, 0.85751, 0.91509, 1.0437, 1.3737", \
-                        "1.0595, 1.0666, 1.0816, 1.1107, 1.1682, 1.2967, 1.6266", \
-                        "1.6502, 1.6574, 1.6724, 1.7015, 1.7591, 1.8878, 2.2175");
+                    values ("0.61120, 0.61824, 0.63348, 0.66412, 0.72655, 0.86927, 1.2379", \
+                        "0.61537, 0.62251, 0.63776, 0.66839, 0.73085, 0.87359, 1.2422", \
+                        "0.63013, 0.63716, 0.65234, 0.68305, 0.74547, 0.88823, 1.2568", \
+                        "0.67198, 0.67909, 0.69438, 0.72505, 0.78740, 0.93012, 1.2987", \
+                        "0.77851, 0.78555, 0.80076, 0.83124, 0.89357, 1.0363, 1.4048", \
+                        "1.0311, 1.0382, 1.0534, 1.0839, 1.1462, 1.2887, 1.6570", \
+                        "1.6208, 1.6277, 1.6429, 1.6735, 1.7358, 1.8785, 2.2469");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069488, 0.091332, 0.15048, 0.30962, 0.73606, 1.8756, 4.9183", \
-                        "0.069446, 0.091369, 0.15047, 0.30975, 0.73611, 1.8756, 4.9184", \
-                        "0.069479, 0.091350, 0.15033, 0.30962, 0.73616, 1.8755, 4.9182", \
-                        "0.069429, 0.091248, 0.15052, 0.30968, 0.73610, 1.8756, 4.9184", \
-                        "0.069484, 0.091404, 0.15054, 0.30986, 0.73618, 1.8756, 4.9183", \
-                        "0.072734, 0.093140, 0.15101, 0.30997, 0.73613, 1.8756, 4.9183", \
-                        "0.082483, 0.099553, 0.15268, 0.31035, 0.73636, 1.8756, 4.9183");
+                    values ("0.081839, 0.10513, 0.16753, 0.33514, 0.78204, 1.9760, 5.1645", \
+                        "0.081890, 0.10511, 0.16762, 0.33516, 0.78203, 1.9760, 5.1646", \
+                        "0.081878, 0.10507, 0.16745, 0.33521, 0.78205, 1.9760, 5.1645", \
+                        "0.081754, 0.10507, 0.16746, 0.33513, 0.78210, 1.9760, 5.1646", \
+                        "0.082023, 0.10522, 0.16772, 0.33514, 0.78207, 1.9760, 5.1647", \
+                        "0.084125, 0.10642, 0.16811, 0.33524, 0.78209, 1.9761, 5.1646", \
+                        "0.090860, 0.11059, 0.16901, 0.33589, 0.78242, 1.9762, 5.1647");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031271, 0.035507, 0.045247, 0.067941, 0.12317, 0.27387, 0.69714", \
-                        "0.031357, 0.035446, 0.045317, 0.067957, 0.12318, 0.27385, 0.69714", \
-                        "0.031248, 0.035438, 0.045338, 0.067990, 0.12318, 0.27386, 0.69713", \
-                        "0.031279, 0.035508, 0.045346, 0.068003, 0.12321, 0.27387, 0.69709", \
-                        "0.031356, 0.035531, 0.045335, 0.068006, 0.12323, 0.27387, 0.69715", \
-                        "0.031352, 0.035512, 0.045318, 0.067974, 0.12324, 0.27387, 0.69712", \
-                        "0.031338, 0.035454, 0.045372, 0.068028, 0.12323, 0.27387, 0.69715");
+                    values ("0.034605, 0.038966, 0.049540, 0.074957, 0.13847, 0.31255, 0.79722", \
+                        "0.034571, 0.038981, 0.049600, 0.074981, 0.13854, 0.31255, 0.79703", \
+                        "0.034670, 0.038894, 0.049550, 0.075007, 0.13855, 0.31255, 0.79723", \
+                        "0.034551, 0.038998, 0.049594, 0.074992, 0.13855, 0.31250, 0.79724", \
+                        "0.034654, 0.038985, 0.049619, 0.075021, 0.13851, 0.31246, 0.79725", \
+                        "0.034530, 0.038960, 0.049578, 0.075011, 0.13856, 0.31257, 0.79725", \
+                        "0.034639, 0.038990, 0.049596, 0.075037, 0.13856, 0.31254, 0.79698");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028704, 0.030144, 0.033925, 0.043817, 0.069808, 0.13863, 0.31988", \
-                        "0.028642, 0.030082, 0.033855, 0.043754, 0.069744, 0.13857, 0.31983", \
-                        "0.028689, 0.030119, 0.033883, 0.043767, 0.069758, 0.13860, 0.31988", \
-                        "0.029333, 0.030747, 0.034481, 0.044320, 0.070327, 0.13922, 0.32055", \
-                        "0.032682, 0.034081, 0.037794, 0.047596, 0.073598, 0.14255, 0.32398", \
-                        "0.041785, 0.043151, 0.046807, 0.056549, 0.082533, 0.15152, 0.33312", \
-                        "0.061902, 0.063224, 0.066842, 0.076530, 0.10241, 0.17136, 0.35328");
+                    values ("0.026252, 0.027671, 0.031430, 0.041269, 0.067188, 0.13588, 0.31574", \
+                        "0.026183, 0.027602, 0.031360, 0.041205, 0.067126, 0.13582, 0.31568", \
+                        "0.026221, 0.027639, 0.031387, 0.041230, 0.067164, 0.13587, 0.31575", \
+                        "0.026831, 0.028236, 0.031955, 0.041771, 0.067730, 0.13648, 0.31641", \
+                        "0.029815, 0.031202, 0.034898, 0.044690, 0.070659, 0.13948, 0.31953", \
+                        "0.037825, 0.039195, 0.042864, 0.052607, 0.078561, 0.14745, 0.32769", \
+                        "0.054651, 0.056015, 0.059649, 0.069347, 0.095230, 0.16411, 0.34481");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046180, 0.044980, 0.041661, 0.032384, 0.0068833, -0.061847, -0.24557", \
-                        "0.045582, 0.044372, 0.041069, 0.031781, 0.0062793, -0.062429, -0.24616", \
-                        "0.044850, 0.043633, 0.040308, 0.031019, 0.0055219, -0.063187, -0.24691", \
-                        "0.044192, 0.042976, 0.039653, 0.030352, 0.0048387, -0.063864, -0.24757", \
-                        "0.043699, 0.042493, 0.039170, 0.029870, 0.0043375, -0.064392, -0.24809", \
-                        "0.043342, 0.042138, 0.038796, 0.029494, 0.0039533, -0.064742, -0.24845", \
-                        "0.043052, 0.041839, 0.038496, 0.029179, 0.0036514, -0.065060, -0.24873");
+                    values ("0.040768, 0.039529, 0.036158, 0.026800, 0.0012412, -0.067503, -0.25122", \
+                        "0.040245, 0.039021, 0.035654, 0.026299, 0.00072752, -0.068008, -0.25172", \
+                        "0.039593, 0.038361, 0.034973, 0.025636, 0.000063528, -0.068669, -0.25237", \
+                        "0.038973, 0.037739, 0.034360, 0.025006, -0.00057781, -0.069311, -0.25300", \
+                        "0.038519, 0.037286, 0.033904, 0.024522, -0.0010508, -0.069782, -0.25348", \
+                        "0.038190, 0.036946, 0.033548, 0.024171, -0.0014038, -0.070138, -0.25383", \
+                        "0.037911, 0.036667, 0.033271, 0.023888, -0.0016989, -0.070409, -0.25410");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11947, 0.13753, 0.18433, 0.30620, 0.62555, 1.4727, 3.7317", \
-                        "0.12674, 0.14481, 0.19156, 0.31342, 0.63281, 1.4800, 3.7390", \
-                        "0.14408, 0.16208, 0.20868, 0.33037, 0.64981, 1.4972, 3.7563", \
-                        "0.18561, 0.20345, 0.24968, 0.37097, 0.69050, 1.5384, 3.7979", \
-                        "0.28544, 0.30312, 0.34904, 0.46989, 0.78934, 1.6378, 3.8980", \
-                        "0.50986, 0.52735, 0.57272, 0.69290, 1.0118, 1.8604, 4.1214", \
-                        "1.0015, 1.0192, 1.0642, 1.1835, 1.5016, 2.3495, 4.6109");
+                    values ("0.13324, 0.15180, 0.20040, 0.32741, 0.66058, 1.5456, 3.9068", \
+                        "0.14067, 0.15923, 0.20784, 0.33489, 0.66812, 1.5532, 3.9143", \
+                        "0.15803, 0.17655, 0.22501, 0.35205, 0.68544, 1.5706, 3.9318", \
+                        "0.19932, 0.21766, 0.26580, 0.39252, 0.72624, 1.6120, 3.9734", \
+                        "0.29898, 0.31718, 0.36500, 0.49145, 0.82523, 1.7117, 4.0737", \
+                        "0.52238, 0.54043, 0.58788, 0.71372, 1.0471, 1.9339, 4.2967", \
+                        "1.0018, 1.0199, 1.0670, 1.1923, 1.5249, 2.4112, 4.7745");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63952, 0.64677, 0.66178, 0.69101, 0.74869, 0.87748, 1.2075", \
-                        "0.64349, 0.65067, 0.66571, 0.69496, 0.75262, 0.88141, 1.2113", \
-                        "0.65765, 0.66474, 0.67980, 0.70908, 0.76671, 0.89549, 1.2256", \
-                        "0.69965, 0.70668, 0.72186, 0.75105, 0.80868, 0.93747, 1.2675", \
-                        "0.80633, 0.81347, 0.82844, 0.85751, 0.91509, 1.0437, 1.3737", \
-                        "1.0595, 1.0666, 1.0816, 1.1107, 1.1682, 1.2967, 1.6266", \
-                        "1.6502, 1.6574, 1.6724, 1.7015, 1.7591, 1.8878, 2.2175");
+                    values ("0.61120, 0.61824, 0.63348, 0.66412, 0.72655, 0.86927, 1.2379", \
+                        "0.61537, 0.62251, 0.63776, 0.66839, 0.73085, 0.87359, 1.2422", \
+                        "0.63013, 0.63716, 0.65234, 0.68305, 0.74547, 0.88823, 1.2568", \
+                        "0.67198, 0.67909, 0.69438, 0.72505, 0.78740, 0.93012, 1.2987", \
+                        "0.77851, 0.78555, 0.80076, 0.83124, 0.89357, 1.0363, 1.4048", \
+                        "1.0311, 1.0382, 1.0534, 1.0839, 1.1462, 1.2887, 1.6570", \
+                        "1.6208, 1.6277, 1.6429, 1.6735, 1.7358, 1.8785, 2.2469");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069488, 0.091332, 0.15048, 0.30962, 0.73606, 1.8756, 4.9183", \
-                        "0.069446, 0.091369, 0.15047, 0.30975, 0.73611, 1.8756, 4.9184", \
-                        "0.069479, 0.091350, 0.15033, 0.30962, 0.73616, 1.8755, 4.9182", \
-                        "0.069429, 0.091248, 0.15052, 0.30968, 0.73610, 1.8756, 4.9184", \
-                        "0.069484, 0.091404, 0.15054, 0.30986, 0.73618, 1.8756, 4.9183", \
-                        "0.072734, 0.093140, 0.15101, 0.30997, 0.73613, 1.8756, 4.9183", \
-                        "0.082483, 0.099553, 0.15268, 0.31035, 0.73636, 1.8756, 4.9183");
+                    values ("0.081839, 0.10513, 0.16753, 0.33514, 0.78204, 1.9760, 5.1645", \
+                        "0.081890, 0.10511, 0.16762, 0.33516, 0.78203, 1.9760, 5.1646", \
+                        "0.081878, 0.10507, 0.16745, 0.33521, 0.78205, 1.9760, 5.1645", \
+                        "0.081754, 0.10507, 0.16746, 0.33513, 0.78210, 1.9760, 5.1646", \
+                        "0.082023, 0.10522, 0.16772, 0.33514, 0.78207, 1.9760, 5.1647", \
+                        "0.084125, 0.10642, 0.16811, 0.33524, 0.78209, 1.9761, 5.1646", \
+                        "0.090860, 0.11059, 0.16901, 0.33589, 0.78242, 1.9762, 5.1647");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031271, 0.035507, 0.045247, 0.067941, 0.12317, 0.27387, 0.69714", \
-                        "0.031357, 0.035446, 0.045317, 0.067957, 0.12318, 0.27385, 0.69714", \
-                        "0.031248, 0.035438, 0.045338, 0.067990, 0.12318, 0.27386, 0.69713", \
-                        "0.031279, 0.035508, 0.045346, 0.068003, 0.12321, 0.27387, 0.69709", \
-                        "0.031356, 0.035531, 0.045335, 0.068006, 0.12323, 0.27387, 0.69715", \
-                        "0.031352, 0.035512, 0.045318, 0.067974, 0.12324, 0.27387, 0.69712", \
-                        "0.031338, 0.035454, 0.045372, 0.068028, 0.12323, 0.27387, 0.69715");
+                    values ("0.034605, 0.038966, 0.049540, 0.074957, 0.13847, 0.31255, 0.79722", \
+                        "0.034571, 0.038981, 0.049600, 0.074981, 0.13854, 0.31255, 0.79703", \
+                        "0.034670, 0.038894, 0.049550, 0.075007, 0.13855, 0.31255, 0.79723", \
+                        "0.034551, 0.038998, 0.049594, 0.074992, 0.13855, 0.31250, 0.79724", \
+                        "0.034654, 0.038985, 0.049619, 0.075021, 0.13851, 0.31246, 0.79725", \
+                        "0.034530, 0.038960, 0.049578, 0.075011, 0.13856, 0.31257, 0.79725", \
+                        "0.034639, 0.038990, 0.049596, 0.075037, 0.13856, 0.31254, 0.79698");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079909, 0.097465, 0.14331, 0.26330, 0.58087, 1.4270, 3.6856", \
-                        "0.084870, 0.10222, 0.14814, 0.26869, 0.58693, 1.4335, 3.6923", \
-                        "0.098816, 0.11595, 0.16147, 0.28197, 0.60086, 1.4481, 3.7073", \
-                        "0.13015, 0.14721, 0.19237, 0.31227, 0.63111, 1.4791, 3.7389", \
-                        "0.19552, 0.21537, 0.26250, 0.38221, 0.70052, 1.5486, 3.8092", \
-                        "0.31764, 0.34581, 0.40840, 0.54294, 0.86187, 1.7096, 3.9706", \
-                        "0.53687, 0.58296, 0.68038, 0.86798, 1.2324, 2.0827, 4.3440");
+                    values ("0.092184, 0.11068, 0.15863, 0.28407, 0.61604, 1.5005, 3.8613", \
+                        "0.096809, 0.11519, 0.16347, 0.28958, 0.62216, 1.5070, 3.8680", \
+                        "0.11030, 0.12852, 0.17646, 0.30283, 0.63618, 1.5216, 3.8830", \
+                        "0.14149, 0.15949, 0.20697, 0.33281, 0.66641, 1.5527, 3.9146", \
+                        "0.20844, 0.22858, 0.27683, 0.40222, 0.73534, 1.6220, 3.9848", \
+                        "0.33488, 0.36243, 0.42525, 0.56272, 0.89601, 1.7825, 4.1460", \
+                        "0.56341, 0.60773, 0.70345, 0.89217, 1.2661, 2.1544, 4.5183");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015501, 0.018300, 0.025369, 0.043294, 0.089946, 0.21361, 0.54327", \
-                        "0.020787, 0.023465, 0.030429, 0.048324, 0.094974, 0.21863, 0.54828", \
-                        "0.030763, 0.034389, 0.042397, 0.060153, 0.10676, 0.23038, 0.56005", \
-                        "0.044263, 0.049935, 0.062307, 0.086596, 0.13420, 0.25770, 0.58727", \
-                        "0.060051, 0.069011, 0.088628, 0.12676, 0.19454, 0.32109, 0.65030", \
-                        "0.071047, 0.085559, 0.11730, 0.17839, 0.28514, 0.46270, 0.79634", \
-                        "0.051994, 0.076407, 0.12928, 0.22968, 0.40141, 0.68074, 1.1305");
+                    values ("0.018462, 0.021609, 0.029554, 0.049690, 0.10214, 0.24121, 0.61155", \
+                        "0.023633, 0.026686, 0.034558, 0.054695, 0.10717, 0.24625, 0.61660", \
+                        "0.034614, 0.038309, 0.046564, 0.066496, 0.11896, 0.25804, 0.62835", \
+                        "0.050124, 0.055827, 0.068479, 0.093760, 0.14636, 0.28531, 0.65557", \
+                        "0.069332, 0.078254, 0.098134, 0.13748, 0.20839, 0.34838, 0.71828", \
+                        "0.085689, 0.10003, 0.13186, 0.19437, 0.30549, 0.49241, 0.86339", \
+                        "0.074926, 0.098754, 0.15121, 0.25312, 0.43087, 0.72379, 1.1994");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066756, 0.089326, 0.14944, 0.30936, 0.73604, 1.8756, 4.9182", \
-                        "0.066791, 0.089326, 0.14947, 0.30935, 0.73614, 1.8756, 4.9183", \
-                        "0.066805, 0.089237, 0.14948, 0.30935, 0.73616, 1.8755, 4.9183", \
-                        "0.067651, 0.089589, 0.14940, 0.30928, 0.73616, 1.8756, 4.9182", \
-                        "0.081725, 0.10104, 0.15514, 0.30958, 0.73619, 1.8756, 4.9183", \
-                        "0.11828, 0.13968, 0.19250, 0.32938, 0.73686, 1.8756, 4.9184", \
-                        "0.19718, 0.22398, 0.28488, 0.42480, 0.78437, 1.8762, 4.9185");
+                    values ("0.080530, 0.10420, 0.16721, 0.33487, 0.78197, 1.9760, 5.1646", \
+                        "0.080473, 0.10420, 0.16731, 0.33489, 0.78207, 1.9761, 5.1646", \
+                        "0.080494, 0.10417, 0.16725, 0.33493, 0.78201, 1.9761, 5.1647", \
+                        "0.080711, 0.10418, 0.16725, 0.33491, 0.78207, 1.9761, 5.1645", \
+                        "0.093707, 0.11419, 0.17167, 0.33489, 0.78204, 1.9760, 5.1646", \
+                        "0.13166, 0.15332, 0.20793, 0.35252, 0.78208, 1.9761, 5.1645", \
+                        "0.21444, 0.24045, 0.30203, 0.44640, 0.82596, 1.9762, 5.1647");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011485, 0.014746, 0.023214, 0.045589, 0.10550, 0.26591, 0.69463", \
-                        "0.012041, 0.014905, 0.023037, 0.045548, 0.10550, 0.26589, 0.69461", \
-                        "0.017427, 0.020002, 0.026379, 0.046161, 0.10550, 0.26596, 0.69446", \
-                        "0.027930, 0.031776, 0.040321, 0.057314, 0.10793, 0.26593, 0.69453", \
-                        "0.046705, 0.052638, 0.065435, 0.090438, 0.13595, 0.27106, 0.69458", \
-                        "0.081476, 0.090696, 0.11081, 0.14839, 0.21468, 0.33266, 0.70119", \
-                        "0.14735, 0.16267, 0.19498, 0.25295, 0.35236, 0.52147, 0.82975");
+                    values ("0.014893, 0.018636, 0.028370, 0.054269, 0.12358, 0.30836, 0.80035", \
+                        "0.015057, 0.018560, 0.028217, 0.054297, 0.12364, 0.30844, 0.80058", \
+                        "0.020419, 0.023071, 0.030802, 0.054643, 0.12371, 0.30843, 0.80052", \
+                        "0.032227, 0.036134, 0.044989, 0.064311, 0.12500, 0.30845, 0.80045", \
+                        "0.053567, 0.059338, 0.072430, 0.098620, 0.15010, 0.31110, 0.80040", \
+                        "0.092095, 0.10152, 0.12130, 0.15979, 0.23021, 0.36557, 0.80362", \
+                        "0.16426, 0.17954, 0.21076, 0.26977, 0.37406, 0.55537, 0.91515");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0099212, 0.011341, 0.015071, 0.024824, 0.050663, 0.11941, 0.30067", \
-                        "0.0097517, 0.011155, 0.014920, 0.024726, 0.050598, 0.11938, 0.30067", \
-                        "0.0096302, 0.011024, 0.014726, 0.024525, 0.050490, 0.11929, 0.30066", \
-                        "0.0095518, 0.010933, 0.014607, 0.024368, 0.050305, 0.11921, 0.30064", \
-                        "0.0094964, 0.010869, 0.014518, 0.024236, 0.050132, 0.11905, 0.30062", \
-                        "0.0094588, 0.010825, 0.014468, 0.024157, 0.050012, 0.11889, 0.30064", \
-                        "0.0094416, 0.010804, 0.014435, 0.024113, 0.049937, 0.11878, 0.30083");
+                    values ("0.011207, 0.012631, 0.016341, 0.026077, 0.051894, 0.12055, 0.30047", \
+                        "0.011024, 0.012449, 0.016181, 0.025972, 0.051842, 0.12053, 0.30046", \
+                        "0.010891, 0.012288, 0.015997, 0.025808, 0.051741, 0.12048, 0.30047", \
+                        "0.010795, 0.012180, 0.015857, 0.025625, 0.051580, 0.12040, 0.30047", \
+                        "0.010738, 0.012110, 0.015764, 0.025488, 0.051396, 0.12025, 0.30051", \
+                        "0.010693, 0.012061, 0.015706, 0.025397, 0.051259, 0.12009, 0.30063", \
+                        "0.010670, 0.012035, 0.015668, 0.025347, 0.051175, 0.11999, 0.30098");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00041934, -0.00092442, -0.0045320, -0.014174, -0.039931, -0.10871, -0.29237", \
-                        "0.00032636, -0.0010136, -0.0046042, -0.014245, -0.039993, -0.10875, -0.29244", \
-                        "0.00020099, -0.0011277, -0.0047033, -0.014312, -0.040053, -0.10881, -0.29248", \
-                        "0.000038572, -0.0012773, -0.0048280, -0.014396, -0.040093, -0.10883, -0.29251", \
-                        "-0.00012907, -0.0014443, -0.0049846, -0.014519, -0.040166, -0.10888, -0.29251", \
-                        "-0.00019471, -0.0015300, -0.0051004, -0.014650, -0.040271, -0.10894, -0.29255", \
-                        "-0.000059249, -0.0014221, -0.0050430, -0.014679, -0.040358, -0.10901, -0.29259");
+                    values ("0.00039609, -0.00095312, -0.0045605, -0.014201, -0.039953, -0.10873, -0.29240", \
+                        "0.00030716, -0.0010355, -0.0046335, -0.014266, -0.040012, -0.10879, -0.29246", \
+                        "0.00018373, -0.0011467, -0.0047237, -0.014333, -0.040065, -0.10883, -0.29250", \
+                        "0.000019552, -0.0012991, -0.0048480, -0.014419, -0.040117, -0.10886, -0.29253", \
+                        "-0.00014971, -0.0014674, -0.0050070, -0.014542, -0.040192, -0.10890, -0.29255", \
+                        "-0.00022362, -0.0015582, -0.0051277, -0.014676, -0.040294, -0.10896, -0.29258", \
+                        "-0.00010537, -0.0014652, -0.0050847, -0.014713, -0.040386, -0.10904, -0.29262");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079909, 0.097465, 0.14331, 0.26330, 0.58087, 1.4270, 3.6856", \
-                        "0.084870, 0.10222, 0.14814, 0.26869, 0.58693, 1.4335, 3.6923", \
-                        "0.098816, 0.11595, 0.16147, 0.28197, 0.60086, 1.4481, 3.7073", \
-                        "0.13015, 0.14721, 0.19237, 0.31227, 0.63111, 1.4791, 3.7389", \
-                        "0.19552, 0.21537, 0.26250, 0.38221, 0.70052, 1.5486, 3.8092", \
-                        "0.31764, 0.34581, 0.40840, 0.54294, 0.86187, 1.7096, 3.9706", \
-                        "0.53687, 0.58296, 0.68038, 0.86798, 1.2324, 2.0827, 4.3440");
+                    values ("0.092184, 0.11068, 0.15863, 0.28407, 0.61604, 1.5005, 3.8613", \
+                        "0.096809, 0.11519, 0.16347, 0.28958, 0.62216, 1.5070, 3.8680", \
+                        "0.11030, 0.12852, 0.17646, 0.30283, 0.63618, 1.5216, 3.8830", \
+                        "0.14149, 0.15949, 0.20697, 0.33281, 0.66641, 1.5527, 3.9146", \
+                        "0.20844, 0.22858, 0.27683, 0.40222, 0.73534, 1.6220, 3.9848", \
+                        "0.33488, 0.36243, 0.42525, 0.56272, 0.89601, 1.7825, 4.1460", \
+                        "0.56341, 0.60773, 0.70345, 0.89217, 1.2661, 2.1544, 4.5183");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015501, 0.018300, 0.025369, 0.043294, 0.089946, 0.21361, 0.54327", \
-                        "0.020787, 0.023465, 0.030429, 0.048324, 0.094974, 0.21863, 0.54828", \
-                        "0.030763, 0.034389, 0.042397, 0.060153, 0.10676, 0.23038, 0.56005", \
-                        "0.044263, 0.049935, 0.062307, 0.086596, 0.13420, 0.25770, 0.58727", \
-                        "0.060051, 0.069011, 0.088628, 0.12676, 0.19454, 0.32109, 0.65030", \
-                        "0.071047, 0.085559, 0.11730, 0.17839, 0.28514, 0.46270, 0.79634", \
-                        "0.051994, 0.076407, 0.12928, 0.22968, 0.40141, 0.68074, 1.1305");
+                    values ("0.018462, 0.021609, 0.029554, 0.049690, 0.10214, 0.24121, 0.61155", \
+                        "0.023633, 0.026686, 0.034558, 0.054695, 0.10717, 0.24625, 0.61660", \
+                        "0.034614, 0.038309, 0.046564, 0.066496, 0.11896, 0.25804, 0.62835", \
+                        "0.050124, 0.055827, 0.068479, 0.093760, 0.14636, 0.28531, 0.65557", \
+                        "0.069332, 0.078254, 0.098134, 0.13748, 0.20839, 0.34838, 0.71828", \
+                        "0.085689, 0.10003, 0.13186, 0.19437, 0.30549, 0.49241, 0.86339", \
+                        "0.074926, 0.098754, 0.15121, 0.25312, 0.43087, 0.72379, 1.1994");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066756, 0.089326, 0.14944, 0.30936, 0.73604, 1.8756, 4.9182", \
-                        "0.066791, 0.089326, 0.14947, 0.30935, 0.73614, 1.8756, 4.9183", \
-                        "0.066805, 0.089237, 0.14948, 0.30935, 0.73616, 1.8755, 4.9183", \
-                        "0.067651, 0.089589, 0.14940, 0.30928, 0.73616, 1.8756, 4.9182", \
-                        "0.081725, 0.10104, 0.15514, 0.30958, 0.73619, 1.8756, 4.9183", \
-                        "0.11828, 0.13968, 0.19250, 0.32938, 0.73686, 1.8756, 4.9184", \
-                        "0.19718, 0.22398, 0.28488, 0.42480, 0.78437, 1.8762, 4.9185");
+                    values ("0.080530, 0.10420, 0.16721, 0.33487, 0.78197, 1.9760, 5.1646", \
+                        "0.080473, 0.10420, 0.16731, 0.33489, 0.78207, 1.9761, 5.1646", \
+                        "0.080494, 0.10417, 0.16725, 0.33493, 0.78201, 1.9761, 5.1647", \
+                        "0.080711, 0.10418, 0.16725, 0.33491, 0.78207, 1.9761, 5.1645", \
+                        "0.093707, 0.11419, 0.17167, 0.33489, 0.78204, 1.9760, 5.1646", \
+                        "0.13166, 0.15332, 0.20793, 0.35252, 0.78208, 1.9761, 5.1645", \
+                        "0.21444, 0.24045, 0.30203, 0.44640, 0.82596, 1.9762, 5.1647");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011485, 0.014746, 0.023214, 0.045589, 0.10550, 0.26591, 0.69463", \
-                        "0.012041, 0.014905, 0.023037, 0.045548, 0.10550, 0.26589, 0.69461", \
-                        "0.017427, 0.020002, 0.026379, 0.046161, 0.10550, 0.26596, 0.69446", \
-                        "0.027930, 0.031776, 0.040321, 0.057314, 0.10793, 0.26593, 0.69453", \
-                        "0.046705, 0.052638, 0.065435, 0.090438, 0.13595, 0.27106, 0.69458", \
-                        "0.081476, 0.090696, 0.11081, 0.14839, 0.21468, 0.33266, 0.70119", \
-                        "0.14735, 0.16267, 0.19498, 0.25295, 0.35236, 0.52147, 0.82975");
+                    values ("0.014893, 0.018636, 0.028370, 0.054269, 0.12358, 0.30836, 0.80035", \
+                        "0.015057, 0.018560, 0.028217, 0.054297, 0.12364, 0.30844, 0.80058", \
+                        "0.020419, 0.023071, 0.030802, 0.054643, 0.12371, 0.30843, 0.80052", \
+                        "0.032227, 0.036134, 0.044989, 0.064311, 0.12500, 0.30845, 0.80045", \
+                        "0.053567, 0.059338, 0.072430, 0.098620, 0.15010, 0.31110, 0.80040", \
+                        "0.092095, 0.10152, 0.12130, 0.15979, 0.23021, 0.36557, 0.80362", \
+                        "0.16426, 0.17954, 0.21076, 0.26977, 0.37406, 0.55537, 0.91515");
                 }
             }
         }

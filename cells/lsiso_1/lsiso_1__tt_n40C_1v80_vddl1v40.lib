@@ -52,7 +52,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v40") {
     }
     cell ("gatelabs__lsiso_1") {
         area : 47.546;
-        cell_leakage_power : 0.022190;
+        cell_leakage_power : 0.022191;
         leakage_power () {
             value : 0.021608;
             when : "!A&!SLEEP";
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v40") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0044863;
-            rise_capacitance : 0.0044885;
-            fall_capacitance : 0.0044841;
+            capacitance : 0.0045266;
+            rise_capacitance : 0.0045257;
+            fall_capacitance : 0.0045275;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v40") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021140;
-            rise_capacitance : 0.0021086;
-            fall_capacitance : 0.0021194;
+            capacitance : 0.0022275;
+            rise_capacitance : 0.0022234;
+            fall_capacitance : 0.0022316;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.053263;
+            max_capacitance : 0.049203;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096334, 0.11446, 0.16139, 0.28282, 0.60139, 1.4480, 3.7067", \
-                        "0.10272, 0.12085, 0.16768, 0.28914, 0.60781, 1.4545, 3.7133", \
-                        "0.11784, 0.13570, 0.18222, 0.30361, 0.62273, 1.4698, 3.7287", \
-                        "0.15264, 0.17038, 0.21663, 0.33788, 0.65739, 1.5052, 3.7645", \
-                        "0.22494, 0.24254, 0.28842, 0.40926, 0.72874, 1.5771, 3.8372", \
-                        "0.37475, 0.39226, 0.43776, 0.55814, 0.87718, 1.7258, 3.9866", \
-                        "0.69890, 0.71655, 0.76157, 0.88107, 1.1994, 2.0476, 4.3089");
+                    values ("0.10830, 0.12696, 0.17555, 0.30199, 0.63446, 1.5191, 3.8800", \
+                        "0.11480, 0.13341, 0.18199, 0.30853, 0.64106, 1.5257, 3.8866", \
+                        "0.12979, 0.14825, 0.19666, 0.32337, 0.65636, 1.5413, 3.9023", \
+                        "0.16487, 0.18317, 0.23134, 0.35811, 0.69173, 1.5773, 3.9387", \
+                        "0.23843, 0.25662, 0.30447, 0.43092, 0.76474, 1.6510, 4.0130", \
+                        "0.38905, 0.40710, 0.45468, 0.58077, 0.91429, 1.8010, 4.1636", \
+                        "0.70461, 0.72271, 0.76980, 0.89523, 1.2283, 2.1147, 4.4779");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34187, 0.34900, 0.36405, 0.39315, 0.45068, 0.57947, 0.90945", \
-                        "0.34550, 0.35267, 0.36767, 0.39679, 0.45434, 0.58311, 0.91313", \
-                        "0.35999, 0.36712, 0.38210, 0.41122, 0.46877, 0.59757, 0.92756", \
-                        "0.40042, 0.40753, 0.42248, 0.45159, 0.50915, 0.63795, 0.96790", \
-                        "0.49930, 0.50643, 0.52135, 0.55041, 0.60794, 0.73671, 1.0668", \
-                        "0.73144, 0.73853, 0.75346, 0.78249, 0.84000, 0.96872, 1.2987", \
-                        "1.2211, 1.2283, 1.2432, 1.2723, 1.3299, 1.4586, 1.7885");
+                    values ("0.34327, 0.35033, 0.36557, 0.39615, 0.45847, 0.60121, 0.96981", \
+                        "0.34698, 0.35401, 0.36925, 0.39983, 0.46221, 0.60492, 0.97350", \
+                        "0.36111, 0.36815, 0.38336, 0.41394, 0.47629, 0.61902, 0.98769", \
+                        "0.40094, 0.40802, 0.42316, 0.45372, 0.51606, 0.65880, 1.0275", \
+                        "0.49916, 0.50616, 0.52133, 0.55186, 0.61418, 0.75689, 1.1256", \
+                        "0.72981, 0.73682, 0.75198, 0.78249, 0.84479, 0.98747, 1.3560", \
+                        "1.2099, 1.2169, 1.2321, 1.2628, 1.3251, 1.4678, 1.8363");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067994, 0.090280, 0.14986, 0.30949, 0.73591, 1.8754, 4.9181", \
-                        "0.068047, 0.090258, 0.14970, 0.30943, 0.73601, 1.8754, 4.9182", \
-                        "0.067974, 0.090315, 0.14986, 0.30952, 0.73601, 1.8755, 4.9182", \
-                        "0.068089, 0.090326, 0.14986, 0.30934, 0.73602, 1.8755, 4.9182", \
-                        "0.068710, 0.090771, 0.15009, 0.30954, 0.73598, 1.8754, 4.9181", \
-                        "0.071750, 0.092505, 0.15089, 0.30989, 0.73611, 1.8755, 4.9182", \
-                        "0.080494, 0.097858, 0.15217, 0.31026, 0.73657, 1.8756, 4.9181");
+                    values ("0.080803, 0.10427, 0.16723, 0.33487, 0.78196, 1.9759, 5.1645", \
+                        "0.080786, 0.10424, 0.16719, 0.33501, 0.78194, 1.9759, 5.1644", \
+                        "0.080660, 0.10421, 0.16713, 0.33503, 0.78191, 1.9760, 5.1645", \
+                        "0.080734, 0.10416, 0.16716, 0.33504, 0.78192, 1.9759, 5.1645", \
+                        "0.081381, 0.10469, 0.16721, 0.33509, 0.78200, 1.9758, 5.1645", \
+                        "0.083368, 0.10598, 0.16786, 0.33528, 0.78205, 1.9759, 5.1646", \
+                        "0.089413, 0.10942, 0.16895, 0.33550, 0.78243, 1.9760, 5.1645");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031253, 0.035367, 0.045236, 0.067885, 0.12318, 0.27387, 0.69714", \
-                        "0.031250, 0.035348, 0.045173, 0.067901, 0.12318, 0.27388, 0.69714", \
-                        "0.031234, 0.035408, 0.045192, 0.067970, 0.12323, 0.27387, 0.69714", \
-                        "0.031258, 0.035410, 0.045281, 0.067933, 0.12323, 0.27388, 0.69713", \
-                        "0.031250, 0.035388, 0.045289, 0.067989, 0.12323, 0.27388, 0.69706", \
-                        "0.031299, 0.035407, 0.045290, 0.067990, 0.12321, 0.27388, 0.69712", \
-                        "0.031312, 0.035548, 0.045415, 0.068113, 0.12330, 0.27390, 0.69706");
+                    values ("0.034580, 0.038886, 0.049567, 0.074974, 0.13850, 0.31249, 0.79717", \
+                        "0.034576, 0.038869, 0.049561, 0.075005, 0.13850, 0.31247, 0.79723", \
+                        "0.034505, 0.038922, 0.049553, 0.075019, 0.13856, 0.31253, 0.79708", \
+                        "0.034527, 0.038978, 0.049593, 0.075025, 0.13857, 0.31254, 0.79714", \
+                        "0.034578, 0.038963, 0.049559, 0.075030, 0.13857, 0.31255, 0.79721", \
+                        "0.034555, 0.038965, 0.049600, 0.075027, 0.13851, 0.31249, 0.79721", \
+                        "0.034720, 0.039105, 0.049741, 0.075208, 0.13859, 0.31251, 0.79715");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026601, 0.028072, 0.031874, 0.041736, 0.067655, 0.13645, 0.31771", \
-                        "0.026580, 0.028040, 0.031837, 0.041712, 0.067639, 0.13642, 0.31771", \
-                        "0.026721, 0.028160, 0.031927, 0.041794, 0.067761, 0.13658, 0.31785", \
-                        "0.027717, 0.029144, 0.032895, 0.042744, 0.068745, 0.13763, 0.31899", \
-                        "0.030900, 0.032306, 0.036025, 0.045835, 0.071844, 0.14079, 0.32228", \
-                        "0.038545, 0.039918, 0.043594, 0.053360, 0.079340, 0.14833, 0.33007", \
-                        "0.056075, 0.057412, 0.061035, 0.070728, 0.096624, 0.16562, 0.34782");
+                    values ("0.024202, 0.025646, 0.029403, 0.039204, 0.065059, 0.13373, 0.31362", \
+                        "0.024168, 0.025604, 0.029363, 0.039173, 0.065035, 0.13370, 0.31360", \
+                        "0.024302, 0.025723, 0.029469, 0.039291, 0.065191, 0.13389, 0.31381", \
+                        "0.025272, 0.026685, 0.030410, 0.040238, 0.066194, 0.13495, 0.31493", \
+                        "0.028251, 0.029650, 0.033356, 0.043152, 0.069126, 0.13795, 0.31808", \
+                        "0.035150, 0.036524, 0.040192, 0.049954, 0.075917, 0.14481, 0.32526", \
+                        "0.049955, 0.051323, 0.054955, 0.064664, 0.090558, 0.15951, 0.34060");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.040003, 0.038808, 0.035500, 0.026207, 0.00063317, -0.068116, -0.25180", \
-                        "0.039228, 0.038032, 0.034719, 0.025415, -0.00016008, -0.068897, -0.25257", \
-                        "0.038496, 0.037299, 0.033974, 0.024659, -0.00091223, -0.069648, -0.25334", \
-                        "0.037957, 0.036752, 0.033415, 0.024097, -0.0014694, -0.070200, -0.25389", \
-                        "0.037573, 0.036362, 0.033026, 0.023700, -0.0018711, -0.070607, -0.25429", \
-                        "0.037757, 0.036542, 0.033185, 0.023856, -0.0017112, -0.070437, -0.25413", \
-                        "0.040386, 0.039163, 0.035821, 0.026483, 0.00092370, -0.067788, -0.25148");
+                    values ("0.036342, 0.035112, 0.031750, 0.022383, -0.0032208, -0.071976, -0.25567", \
+                        "0.035674, 0.034444, 0.031070, 0.021699, -0.0038996, -0.072653, -0.25634", \
+                        "0.034982, 0.033741, 0.030359, 0.020982, -0.0046207, -0.073362, -0.25705", \
+                        "0.034443, 0.033202, 0.029810, 0.020426, -0.0051811, -0.073919, -0.25761", \
+                        "0.034041, 0.032805, 0.029407, 0.020018, -0.0055797, -0.074324, -0.25800", \
+                        "0.034295, 0.033048, 0.029651, 0.020254, -0.0053444, -0.074079, -0.25777", \
+                        "0.036498, 0.035259, 0.031858, 0.022466, -0.0031305, -0.071861, -0.25555");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096334, 0.11446, 0.16139, 0.28282, 0.60139, 1.4480, 3.7067", \
-                        "0.10272, 0.12085, 0.16768, 0.28914, 0.60781, 1.4545, 3.7133", \
-                        "0.11784, 0.13570, 0.18222, 0.30361, 0.62273, 1.4698, 3.7287", \
-                        "0.15264, 0.17038, 0.21663, 0.33788, 0.65739, 1.5052, 3.7645", \
-                        "0.22494, 0.24254, 0.28842, 0.40926, 0.72874, 1.5771, 3.8372", \
-                        "0.37475, 0.39226, 0.43776, 0.55814, 0.87718, 1.7258, 3.9866", \
-                        "0.69890, 0.71655, 0.76157, 0.88107, 1.1994, 2.0476, 4.3089");
+                    values ("0.10830, 0.12696, 0.17555, 0.30199, 0.63446, 1.5191, 3.8800", \
+                        "0.11480, 0.13341, 0.18199, 0.30853, 0.64106, 1.5257, 3.8866", \
+                        "0.12979, 0.14825, 0.19666, 0.32337, 0.65636, 1.5413, 3.9023", \
+                        "0.16487, 0.18317, 0.23134, 0.35811, 0.69173, 1.5773, 3.9387", \
+                        "0.23843, 0.25662, 0.30447, 0.43092, 0.76474, 1.6510, 4.0130", \
+                        "0.38905, 0.40710, 0.45468, 0.58077, 0.91429, 1.8010, 4.1636", \
+                        "0.70461, 0.72271, 0.76980, 0.89523, 1.2283, 2.1147, 4.4779");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34187, 0.34900, 0.36405, 0.39315, 0.45068, 0.57947, 0.90945", \
-                        "0.34550, 0.35267, 0.36767, 0.39679, 0.45434, 0.58311, 0.91313", \
-                        "0.35999, 0.36712, 0.38210, 0.41122, 0.46877, 0.59757, 0.92756", \
-                        "0.40042, 0.40753, 0.42248, 0.45159, 0.50915, 0.63795, 0.96790", \
-                        "0.49930, 0.50643, 0.52135, 0.55041, 0.60794, 0.73671, 1.0668", \
-                        "0.73144, 0.73853, 0.75346, 0.78249, 0.84000, 0.96872, 1.2987", \
-                        "1.2211, 1.2283, 1.2432, 1.2723, 1.3299, 1.4586, 1.7885");
+                    values ("0.34327, 0.35033, 0.36557, 0.39615, 0.45847, 0.60121, 0.96981", \
+                        "0.34698, 0.35401, 0.36925, 0.39983, 0.46221, 0.60492, 0.97350", \
+                        "0.36111, 0.36815, 0.38336, 0.41394, 0.47629, 0.61902, 0.98769", \
+                        "0.40094, 0.40802, 0.42316, 0.45372, 0.51606, 0.65880, 1.0275", \
+                        "0.49916, 0.50616, 0.52133, 0.55186, 0.61418, 0.75689, 1.1256", \
+                        "0.72981, 0.73682, 0.75198, 0.78249, 0.84479, 0.98747, 1.3560", \
+                        "1.2099, 1.2169, 1.2321, 1.2628, 1.3251, 1.4678, 1.8363");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067994, 0.090280, 0.14986, 0.30949, 0.73591, 1.8754, 4.9181", \
-                        "0.068047, 0.090258, 0.14970, 0.30943, 0.73601, 1.8754, 4.9182", \
-                        "0.067974, 0.090315, 0.14986, 0.30952, 0.73601, 1.8755, 4.9182", \
-                        "0.068089, 0.090326, 0.14986, 0.30934, 0.73602, 1.8755, 4.9182", \
-                        "0.068710, 0.090771, 0.15009, 0.30954, 0.73598, 1.8754, 4.9181", \
-                        "0.071750, 0.092505, 0.15089, 0.30989, 0.73611, 1.8755, 4.9182", \
-                        "0.080494, 0.097858, 0.15217, 0.31026, 0.73657, 1.8756, 4.9181");
+                    values ("0.080803, 0.10427, 0.16723, 0.33487, 0.78196, 1.9759, 5.1645", \
+                        "0.080786, 0.10424, 0.16719, 0.33501, 0.78194, 1.9759, 5.1644", \
+                        "0.080660, 0.10421, 0.16713, 0.33503, 0.78191, 1.9760, 5.1645", \
+                        "0.080734, 0.10416, 0.16716, 0.33504, 0.78192, 1.9759, 5.1645", \
+                        "0.081381, 0.10469, 0.16721, 0.33509, 0.78200, 1.9758, 5.1645", \
+                        "0.083368, 0.10598, 0.16786, 0.33528, 0.78205, 1.9759, 5.1646", \
+                        "0.089413, 0.10942, 0.16895, 0.33550, 0.78243, 1.9760, 5.1645");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031253, 0.035367, 0.045236, 0.067885, 0.12318, 0.27387, 0.69714", \
-                        "0.031250, 0.035348, 0.045173, 0.067901, 0.12318, 0.27388, 0.69714", \
-                        "0.031234, 0.035408, 0.045192, 0.067970, 0.12323, 0.27387, 0.69714", \
-                        "0.031258, 0.035410, 0.045281, 0.067933, 0.12323, 0.27388, 0.69713", \
-                        "0.031250, 0.035388, 0.045289, 0.067989, 0.12323, 0.27388, 0.69706", \
-                        "0.031299, 0.035407, 0.045290, 0.067990, 0.12321, 0.27388, 0.69712", \
-                        "0.031312, 0.035548, 0.045415, 0.068113, 0.12330, 0.27390, 0.69706");
+                    values ("0.034580, 0.038886, 0.049567, 0.074974, 0.13850, 0.31249, 0.79717", \
+                        "0.034576, 0.038869, 0.049561, 0.075005, 0.13850, 0.31247, 0.79723", \
+                        "0.034505, 0.038922, 0.049553, 0.075019, 0.13856, 0.31253, 0.79708", \
+                        "0.034527, 0.038978, 0.049593, 0.075025, 0.13857, 0.31254, 0.79714", \
+                        "0.034578, 0.038963, 0.049559, 0.075030, 0.13857, 0.31255, 0.79721", \
+                        "0.034555, 0.038965, 0.049600, 0.075027, 0.13851, 0.31249, 0.79721", \
+                        "0.034720, 0.039105, 0.049741, 0.075208, 0.13859, 0.31251, 0.79715");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079734, 0.097254, 0.14310, 0.26303, 0.58062, 1.4267, 3.6853", \
-                        "0.084636, 0.10203, 0.14790, 0.26844, 0.58669, 1.4333, 3.6920", \
-                        "0.098610, 0.11576, 0.16123, 0.28174, 0.60063, 1.4479, 3.7070", \
-                        "0.13000, 0.14700, 0.19220, 0.31209, 0.63095, 1.4789, 3.7387", \
-                        "0.19543, 0.21527, 0.26239, 0.38207, 0.70037, 1.5484, 3.8090", \
-                        "0.31759, 0.34575, 0.40833, 0.54285, 0.86174, 1.7095, 3.9705", \
-                        "0.53683, 0.58291, 0.68034, 0.86792, 1.2323, 2.0826, 4.3439");
+                    values ("0.091967, 0.11045, 0.15841, 0.28383, 0.61581, 1.5002, 3.8611", \
+                        "0.096567, 0.11497, 0.16322, 0.28934, 0.62193, 1.5068, 3.8678", \
+                        "0.11016, 0.12834, 0.17624, 0.30262, 0.63597, 1.5214, 3.8828", \
+                        "0.14133, 0.15933, 0.20684, 0.33265, 0.66624, 1.5525, 3.9145", \
+                        "0.20835, 0.22849, 0.27672, 0.40209, 0.73521, 1.6219, 3.9847", \
+                        "0.33483, 0.36236, 0.42518, 0.56263, 0.89591, 1.7824, 4.1458", \
+                        "0.56337, 0.60770, 0.70341, 0.89212, 1.2660, 2.1543, 4.5182");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015517, 0.018314, 0.025380, 0.043298, 0.089947, 0.21361, 0.54328", \
-                        "0.020802, 0.023479, 0.030439, 0.048327, 0.094977, 0.21863, 0.54830", \
-                        "0.030768, 0.034408, 0.042409, 0.060157, 0.10676, 0.23039, 0.56005", \
-                        "0.044280, 0.049943, 0.062298, 0.086597, 0.13420, 0.25770, 0.58727", \
-                        "0.060059, 0.069017, 0.088624, 0.12676, 0.19454, 0.32110, 0.65030", \
-                        "0.071040, 0.085556, 0.11728, 0.17839, 0.28514, 0.46270, 0.79635", \
-                        "0.051977, 0.076399, 0.12927, 0.22968, 0.40141, 0.68074, 1.1305");
+                    values ("0.018475, 0.021620, 0.029561, 0.049689, 0.10214, 0.24121, 0.61154", \
+                        "0.023644, 0.026696, 0.034564, 0.054694, 0.10717, 0.24625, 0.61660", \
+                        "0.034621, 0.038315, 0.046566, 0.066494, 0.11896, 0.25804, 0.62835", \
+                        "0.050122, 0.055823, 0.068488, 0.093756, 0.14635, 0.28531, 0.65557", \
+                        "0.069320, 0.078245, 0.098128, 0.13748, 0.20839, 0.34839, 0.71828", \
+                        "0.085669, 0.10002, 0.13185, 0.19437, 0.30547, 0.49241, 0.86340", \
+                        "0.074900, 0.098735, 0.15119, 0.25312, 0.43087, 0.72379, 1.1994");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066611, 0.089171, 0.14915, 0.30928, 0.73592, 1.8754, 4.9181", \
-                        "0.066564, 0.089147, 0.14934, 0.30916, 0.73592, 1.8753, 4.9182", \
-                        "0.066678, 0.089195, 0.14933, 0.30920, 0.73597, 1.8754, 4.9182", \
-                        "0.067548, 0.089458, 0.14926, 0.30930, 0.73601, 1.8755, 4.9182", \
-                        "0.081653, 0.10093, 0.15502, 0.30942, 0.73603, 1.8755, 4.9180", \
-                        "0.11828, 0.13965, 0.19242, 0.32923, 0.73670, 1.8755, 4.9181", \
-                        "0.19723, 0.22400, 0.28484, 0.42471, 0.78423, 1.8760, 4.9183");
+                    values ("0.080428, 0.10410, 0.16710, 0.33474, 0.78190, 1.9759, 5.1645", \
+                        "0.080370, 0.10408, 0.16718, 0.33476, 0.78195, 1.9760, 5.1645", \
+                        "0.080349, 0.10406, 0.16715, 0.33479, 0.78193, 1.9760, 5.1646", \
+                        "0.080599, 0.10408, 0.16703, 0.33475, 0.78182, 1.9760, 5.1645", \
+                        "0.093631, 0.11406, 0.17160, 0.33477, 0.78192, 1.9759, 5.1644", \
+                        "0.13166, 0.15334, 0.20785, 0.35242, 0.78197, 1.9760, 5.1644", \
+                        "0.21446, 0.24046, 0.30200, 0.44633, 0.82586, 1.9761, 5.1646");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011500, 0.014741, 0.023197, 0.045568, 0.10549, 0.26588, 0.69460", \
-                        "0.012026, 0.014897, 0.023017, 0.045526, 0.10549, 0.26589, 0.69464", \
-                        "0.017395, 0.019981, 0.026343, 0.046135, 0.10548, 0.26591, 0.69445", \
-                        "0.027858, 0.031723, 0.040273, 0.057285, 0.10792, 0.26593, 0.69453", \
-                        "0.046643, 0.052562, 0.065387, 0.090409, 0.13594, 0.27104, 0.69458", \
-                        "0.081378, 0.090614, 0.11074, 0.14836, 0.21466, 0.33265, 0.70125", \
-                        "0.14725, 0.16258, 0.19492, 0.25291, 0.35236, 0.52145, 0.82978");
+                    values ("0.014888, 0.018624, 0.028351, 0.054272, 0.12356, 0.30839, 0.80040", \
+                        "0.015041, 0.018542, 0.028197, 0.054267, 0.12362, 0.30842, 0.80058", \
+                        "0.020387, 0.023039, 0.030779, 0.054622, 0.12369, 0.30843, 0.80052", \
+                        "0.032173, 0.036085, 0.044951, 0.064288, 0.12503, 0.30843, 0.80058", \
+                        "0.053501, 0.059277, 0.072385, 0.098611, 0.15003, 0.31107, 0.80049", \
+                        "0.092024, 0.10146, 0.12125, 0.15976, 0.23021, 0.36558, 0.80362", \
+                        "0.16419, 0.17948, 0.21072, 0.26974, 0.37405, 0.55537, 0.91514");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0098943, 0.011315, 0.015043, 0.024797, 0.050637, 0.11938, 0.30065", \
-                        "0.0097257, 0.011137, 0.014886, 0.024654, 0.050572, 0.11935, 0.30064", \
-                        "0.0096043, 0.010998, 0.014700, 0.024501, 0.050452, 0.11930, 0.30064", \
-                        "0.0095256, 0.010907, 0.014574, 0.024323, 0.050279, 0.11919, 0.30062", \
-                        "0.0094702, 0.010843, 0.014501, 0.024212, 0.050106, 0.11902, 0.30060", \
-                        "0.0094328, 0.010799, 0.014441, 0.024130, 0.049987, 0.11886, 0.30062", \
-                        "0.0094151, 0.010777, 0.014408, 0.024087, 0.049911, 0.11876, 0.30080");
+                    values ("0.011181, 0.012606, 0.016315, 0.026051, 0.051868, 0.12052, 0.30044", \
+                        "0.010999, 0.012422, 0.016156, 0.025946, 0.051816, 0.12050, 0.30044", \
+                        "0.010862, 0.012263, 0.015971, 0.025783, 0.051715, 0.12046, 0.30044", \
+                        "0.010769, 0.012155, 0.015831, 0.025600, 0.051555, 0.12037, 0.30045", \
+                        "0.010712, 0.012085, 0.015739, 0.025463, 0.051370, 0.12023, 0.30048", \
+                        "0.010667, 0.012039, 0.015680, 0.025372, 0.051233, 0.12007, 0.30060", \
+                        "0.010645, 0.012009, 0.015643, 0.025321, 0.051150, 0.11997, 0.30096");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00044614, -0.00089698, -0.0045053, -0.014151, -0.039904, -0.10867, -0.29235", \
-                        "0.00035380, -0.00098642, -0.0045776, -0.014215, -0.039982, -0.10873, -0.29241", \
-                        "0.00022886, -0.0011003, -0.0046764, -0.014285, -0.040026, -0.10878, -0.29250", \
-                        "0.000065885, -0.0012504, -0.0048019, -0.014367, -0.040067, -0.10881, -0.29248", \
-                        "-0.00010253, -0.0014179, -0.0049621, -0.014493, -0.040141, -0.10885, -0.29248", \
-                        "-0.00016862, -0.0015039, -0.0050743, -0.014623, -0.040244, -0.10891, -0.29253", \
-                        "-0.000033481, -0.0013964, -0.0050167, -0.014653, -0.040332, -0.10898, -0.29256");
+                    values ("0.00042190, -0.00092732, -0.0045348, -0.014175, -0.039927, -0.10870, -0.29238", \
+                        "0.00033334, -0.0010094, -0.0046075, -0.014240, -0.039987, -0.10876, -0.29243", \
+                        "0.00021001, -0.0011206, -0.0046977, -0.014307, -0.040039, -0.10881, -0.29248", \
+                        "0.000045439, -0.0012732, -0.0048224, -0.014393, -0.040091, -0.10884, -0.29250", \
+                        "-0.00012411, -0.0014419, -0.0049812, -0.014517, -0.040166, -0.10888, -0.29252", \
+                        "-0.00019822, -0.0015328, -0.0051022, -0.014651, -0.040269, -0.10893, -0.29255", \
+                        "-0.000079986, -0.0014399, -0.0050593, -0.014687, -0.040360, -0.10901, -0.29259");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079734, 0.097254, 0.14310, 0.26303, 0.58062, 1.4267, 3.6853", \
-                        "0.084636, 0.10203, 0.14790, 0.26844, 0.58669, 1.4333, 3.6920", \
-                        "0.098610, 0.11576, 0.16123, 0.28174, 0.60063, 1.4479, 3.7070", \
-                        "0.13000, 0.14700, 0.19220, 0.31209, 0.63095, 1.4789, 3.7387", \
-                        "0.19543, 0.21527, 0.26239, 0.38207, 0.70037, 1.5484, 3.8090", \
-                        "0.31759, 0.34575, 0.40833, 0.54285, 0.86174, 1.7095, 3.9705", \
-                        "0.53683, 0.58291, 0.68034, 0.86792, 1.2323, 2.0826, 4.3439");
+                    values ("0.091967, 0.11045, 0.15841, 0.28383, 0.61581, 1.5002, 3.8611", \
+                        "0.096567, 0.11497, 0.16322, 0.28934, 0.62193, 1.5068, 3.8678", \
+                        "0.11016, 0.12834, 0.17624, 0.30262, 0.63597, 1.5214, 3.8828", \
+                        "0.14133, 0.15933, 0.20684, 0.33265, 0.66624, 1.5525, 3.9145", \
+                        "0.20835, 0.22849, 0.27672, 0.40209, 0.73521, 1.6219, 3.9847", \
+                        "0.33483, 0.36236, 0.42518, 0.56263, 0.89591, 1.7824, 4.1458", \
+                        "0.56337, 0.60770, 0.70341, 0.89212, 1.2660, 2.1543, 4.5182");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015517, 0.018314, 0.025380, 0.043298, 0.089947, 0.21361, 0.54328", \
-                        "0.020802, 0.023479, 0.030439, 0.048327, 0.094977, 0.21863, 0.54830", \
-                        "0.030768, 0.034408, 0.042409, 0.060157, 0.10676, 0.23039, 0.56005", \
-                        "0.044280, 0.049943, 0.062298, 0.086597, 0.13420, 0.25770, 0.58727", \
-                        "0.060059, 0.069017, 0.088624, 0.12676, 0.19454, 0.32110, 0.65030", \
-                        "0.071040, 0.085556, 0.11728, 0.17839, 0.28514, 0.46270, 0.79635", \
-                        "0.051977, 0.076399, 0.12927, 0.22968, 0.40141, 0.68074, 1.1305");
+                    values ("0.018475, 0.021620, 0.029561, 0.049689, 0.10214, 0.24121, 0.61154", \
+                        "0.023644, 0.026696, 0.034564, 0.054694, 0.10717, 0.24625, 0.61660", \
+                        "0.034621, 0.038315, 0.046566, 0.066494, 0.11896, 0.25804, 0.62835", \
+                        "0.050122, 0.055823, 0.068488, 0.093756, 0.14635, 0.28531, 0.65557", \
+                        "0.069320, 0.078245, 0.098128, 0.13748, 0.20839, 0.34839, 0.71828", \
+                        "0.085669, 0.10002, 0.13185, 0.19437, 0.30547, 0.49241, 0.86340", \
+                        "0.074900, 0.098735, 0.15119, 0.25312, 0.43087, 0.72379, 1.1994");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066611, 0.089171, 0.14915, 0.30928, 0.73592, 1.8754, 4.9181", \
-                        "0.066564, 0.089147, 0.14934, 0.30916, 0.73592, 1.8753, 4.9182", \
-                        "0.066678, 0.089195, 0.14933, 0.30920, 0.73597, 1.8754, 4.9182", \
-                        "0.067548, 0.089458, 0.14926, 0.30930, 0.73601, 1.8755, 4.9182", \
-                        "0.081653, 0.10093, 0.15502, 0.30942, 0.73603, 1.8755, 4.9180", \
-                        "0.11828, 0.13965, 0.19242, 0.32923, 0.73670, 1.8755, 4.9181", \
-                        "0.19723, 0.22400, 0.28484, 0.42471, 0.78423, 1.8760, 4.9183");
+                    values ("0.080428, 0.10410, 0.16710, 0.33474, 0.78190, 1.9759, 5.1645", \
+                        "0.080370, 0.10408, 0.16718, 0.33476, 0.78195, 1.9760, 5.1645", \
+                        "0.080349, 0.10406, 0.16715, 0.33479, 0.78193, 1.9760, 5.1646", \
+                        "0.080599, 0.10408, 0.16703, 0.33475, 0.78182, 1.9760, 5.1645", \
+                        "0.093631, 0.11406, 0.17160, 0.33477, 0.78192, 1.9759, 5.1644", \
+                        "0.13166, 0.15334, 0.20785, 0.35242, 0.78197, 1.9760, 5.1644", \
+                        "0.21446, 0.24046, 0.30200, 0.44633, 0.82586, 1.9761, 5.1646");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011500, 0.014741, 0.023197, 0.045568, 0.10549, 0.26588, 0.69460", \
-                        "0.012026, 0.014897, 0.023017, 0.045526, 0.10549, 0.26589, 0.69464", \
-                        "0.017395, 0.019981, 0.026343, 0.046135, 0.10548, 0.26591, 0.69445", \
-                        "0.027858, 0.031723, 0.040273, 0.057285, 0.10792, 0.26593, 0.69453", \
-                        "0.046643, 0.052562, 0.065387, 0.090409, 0.13594, 0.27104, 0.69458", \
-                        "0.081378, 0.090614, 0.11074, 0.14836, 0.21466, 0.33265, 0.70125", \
-                        "0.14725, 0.16258, 0.19492, 0.25291, 0.35236, 0.52145, 0.82978");
+                    values ("0.014888, 0.018624, 0.028351, 0.054272, 0.12356, 0.30839, 0.80040", \
+                        "0.015041, 0.018542, 0.028197, 0.054267, 0.12362, 0.30842, 0.80058", \
+                        "0.020387, 0.023039, 0.030779, 0.054622, 0.12369, 0.30843, 0.80052", \
+                        "0.032173, 0.036085, 0.044951, 0.064288, 0.12503, 0.30843, 0.80058", \
+                        "0.053501, 0.059277, 0.072385, 0.098611, 0.15003, 0.31107, 0.80049", \
+                        "0.092024, 0.10146, 0.12125, 0.15976, 0.23021, 0.36558, 0.80362", \
+                        "0.16419, 0.17948, 0.21072, 0.26974, 0.37405, 0.55537, 0.91514");
                 }
             }
         }

@@ -52,7 +52,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
     }
     cell ("gatelabs__lsiso_1") {
         area : 47.546;
-        cell_leakage_power : 0.023028;
+        cell_leakage_power : 0.023029;
         leakage_power () {
             value : 0.022208;
             when : "!A&!SLEEP";
@@ -66,7 +66,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
             when : "A&!SLEEP";
         }
         leakage_power () {
-            value : 0.024336;
+            value : 0.024337;
             when : "A&SLEEP";
         }
         is_level_shifter : true;
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0045742;
-            rise_capacitance : 0.0045756;
-            fall_capacitance : 0.0045728;
+            capacitance : 0.0046187;
+            rise_capacitance : 0.0046194;
+            fall_capacitance : 0.0046181;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021141;
-            rise_capacitance : 0.0021089;
-            fall_capacitance : 0.0021193;
+            capacitance : 0.0022275;
+            rise_capacitance : 0.0022234;
+            fall_capacitance : 0.0022316;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.053266;
+            max_capacitance : 0.049206;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.088303, 0.10643, 0.15322, 0.27421, 0.59234, 1.4387, 3.6973", \
-                        "0.093745, 0.11176, 0.15844, 0.27958, 0.59798, 1.4445, 3.7032", \
-                        "0.10629, 0.12407, 0.17059, 0.29195, 0.61094, 1.4579, 3.7168", \
-                        "0.13187, 0.14957, 0.19580, 0.31709, 0.63655, 1.4842, 3.7435", \
-                        "0.17967, 0.19729, 0.24330, 0.36419, 0.68371, 1.5320, 3.7919", \
-                        "0.27297, 0.29056, 0.33616, 0.45673, 0.77591, 1.6245, 3.8852", \
-                        "0.47026, 0.48777, 0.53279, 0.65248, 0.97102, 1.8195, 4.0807");
+                    values ("0.099845, 0.11847, 0.16690, 0.29289, 0.62500, 1.5095, 3.8703", \
+                        "0.10540, 0.12395, 0.17237, 0.29856, 0.63087, 1.5154, 3.8762", \
+                        "0.11796, 0.13638, 0.18477, 0.31142, 0.64429, 1.5291, 3.8901", \
+                        "0.14409, 0.16238, 0.21057, 0.33732, 0.67088, 1.5563, 3.9176", \
+                        "0.19310, 0.21133, 0.25934, 0.38579, 0.71959, 1.6058, 3.9676", \
+                        "0.28811, 0.30619, 0.35386, 0.48015, 0.81381, 1.7004, 4.0629", \
+                        "0.48049, 0.49847, 0.54567, 0.67120, 1.0045, 1.8912, 4.2543");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.27174, 0.27888, 0.29391, 0.32299, 0.38051, 0.50931, 0.83941", \
-                        "0.27437, 0.28150, 0.29651, 0.32560, 0.38314, 0.51192, 0.84202", \
-                        "0.28765, 0.29477, 0.30971, 0.33878, 0.39631, 0.52512, 0.85512", \
-                        "0.32471, 0.33181, 0.34674, 0.37579, 0.43333, 0.56214, 0.89215", \
-                        "0.41401, 0.42112, 0.43606, 0.46509, 0.52260, 0.65144, 0.98154", \
-                        "0.59547, 0.60252, 0.61744, 0.64645, 0.70395, 0.83276, 1.1628", \
-                        "0.93532, 0.94246, 0.95740, 0.98648, 1.0442, 1.1732, 1.5035");
+                    values ("0.27911, 0.28611, 0.30137, 0.33192, 0.39424, 0.53695, 0.90557", \
+                        "0.28142, 0.28847, 0.30373, 0.33429, 0.39662, 0.53938, 0.90801", \
+                        "0.29395, 0.30097, 0.31618, 0.34673, 0.40907, 0.55182, 0.92047", \
+                        "0.33033, 0.33728, 0.35246, 0.38296, 0.44529, 0.58805, 0.95667", \
+                        "0.41869, 0.42569, 0.44085, 0.47138, 0.53367, 0.67643, 1.0450", \
+                        "0.59606, 0.60298, 0.61813, 0.64860, 0.71086, 0.85357, 1.2222", \
+                        "0.92739, 0.93444, 0.94965, 0.98025, 1.0427, 1.1859, 1.5547");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067539, 0.089852, 0.14944, 0.30936, 0.73581, 1.8753, 4.9181", \
-                        "0.067595, 0.089885, 0.14946, 0.30939, 0.73583, 1.8753, 4.9181", \
-                        "0.067622, 0.089934, 0.14958, 0.30934, 0.73584, 1.8754, 4.9181", \
-                        "0.067689, 0.089952, 0.14970, 0.30923, 0.73595, 1.8754, 4.9181", \
-                        "0.068559, 0.090657, 0.15009, 0.30951, 0.73595, 1.8753, 4.9181", \
-                        "0.070977, 0.092053, 0.15069, 0.30996, 0.73606, 1.8754, 4.9180", \
-                        "0.078770, 0.096685, 0.15203, 0.30999, 0.73656, 1.8757, 4.9182");
+                    values ("0.080286, 0.10391, 0.16707, 0.33479, 0.78192, 1.9759, 5.1643", \
+                        "0.080372, 0.10391, 0.16690, 0.33476, 0.78189, 1.9758, 5.1645", \
+                        "0.080265, 0.10379, 0.16701, 0.33489, 0.78192, 1.9759, 5.1645", \
+                        "0.080312, 0.10386, 0.16679, 0.33490, 0.78183, 1.9758, 5.1645", \
+                        "0.081206, 0.10464, 0.16733, 0.33503, 0.78193, 1.9758, 5.1645", \
+                        "0.082994, 0.10567, 0.16795, 0.33544, 0.78217, 1.9759, 5.1644", \
+                        "0.087865, 0.10856, 0.16878, 0.33565, 0.78250, 1.9761, 5.1645");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031224, 0.035398, 0.045187, 0.067925, 0.12322, 0.27388, 0.69713", \
-                        "0.031252, 0.035399, 0.045231, 0.067960, 0.12321, 0.27386, 0.69714", \
-                        "0.031240, 0.035398, 0.045199, 0.067971, 0.12321, 0.27387, 0.69714", \
-                        "0.031230, 0.035387, 0.045193, 0.067980, 0.12323, 0.27385, 0.69714", \
-                        "0.031180, 0.035398, 0.045269, 0.068000, 0.12324, 0.27387, 0.69712", \
-                        "0.031277, 0.035403, 0.045266, 0.068001, 0.12321, 0.27386, 0.69708", \
-                        "0.031359, 0.035485, 0.045431, 0.068202, 0.12356, 0.27450, 0.69739");
+                    values ("0.034622, 0.038971, 0.049574, 0.074998, 0.13853, 0.31256, 0.79723", \
+                        "0.034568, 0.038967, 0.049552, 0.075013, 0.13858, 0.31249, 0.79716", \
+                        "0.034544, 0.038970, 0.049552, 0.075013, 0.13858, 0.31254, 0.79718", \
+                        "0.034621, 0.038978, 0.049567, 0.075042, 0.13856, 0.31251, 0.79722", \
+                        "0.034483, 0.038960, 0.049605, 0.075035, 0.13854, 0.31248, 0.79725", \
+                        "0.034582, 0.038918, 0.049579, 0.075025, 0.13851, 0.31254, 0.79725", \
+                        "0.034644, 0.039138, 0.049822, 0.075282, 0.13901, 0.31331, 0.79761");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025803, 0.027277, 0.031072, 0.040898, 0.066778, 0.13555, 0.31682", \
-                        "0.025790, 0.027243, 0.031027, 0.040874, 0.066777, 0.13556, 0.31683", \
-                        "0.025893, 0.027324, 0.031093, 0.040962, 0.066908, 0.13574, 0.31702", \
-                        "0.026746, 0.028178, 0.031928, 0.041782, 0.067773, 0.13665, 0.31803", \
-                        "0.029366, 0.030783, 0.034506, 0.044322, 0.070330, 0.13929, 0.32081", \
-                        "0.035856, 0.037248, 0.040939, 0.050701, 0.076684, 0.14568, 0.32753", \
-                        "0.051270, 0.052599, 0.056219, 0.065936, 0.091846, 0.16086, 0.34325");
+                    values ("0.023426, 0.024867, 0.028610, 0.038377, 0.064205, 0.13286, 0.31276", \
+                        "0.023393, 0.024826, 0.028573, 0.038353, 0.064197, 0.13286, 0.31277", \
+                        "0.023531, 0.024954, 0.028699, 0.038514, 0.064406, 0.13310, 0.31304", \
+                        "0.024395, 0.025813, 0.029544, 0.039366, 0.065312, 0.13406, 0.31408", \
+                        "0.026872, 0.028275, 0.031983, 0.041787, 0.067757, 0.13659, 0.31679", \
+                        "0.032836, 0.034218, 0.037904, 0.047667, 0.073627, 0.14252, 0.32313", \
+                        "0.046113, 0.047464, 0.051109, 0.060829, 0.086733, 0.15569, 0.33707");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041164, 0.039982, 0.036665, 0.027351, 0.0017806, -0.066967, -0.25066", \
-                        "0.040162, 0.038980, 0.035663, 0.026345, 0.00076699, -0.067968, -0.25165", \
-                        "0.039388, 0.038187, 0.034853, 0.025521, -0.000056072, -0.068756, -0.25253", \
-                        "0.038814, 0.037619, 0.034275, 0.024945, -0.00063202, -0.069338, -0.25304", \
-                        "0.038669, 0.037458, 0.034118, 0.024774, -0.00080455, -0.069530, -0.25321", \
-                        "0.039704, 0.038487, 0.035133, 0.025788, 0.00021986, -0.068507, -0.25219", \
-                        "0.041981, 0.040772, 0.037410, 0.028062, 0.0024981, -0.066219, -0.24990");
+                    values ("0.037844, 0.036617, 0.033248, 0.023871, -0.0017418, -0.070490, -0.25418", \
+                        "0.036949, 0.035718, 0.032345, 0.022965, -0.0026437, -0.071385, -0.25507", \
+                        "0.036147, 0.034917, 0.031531, 0.022140, -0.0034699, -0.072205, -0.25589", \
+                        "0.035568, 0.034330, 0.030939, 0.021542, -0.0040683, -0.072803, -0.25649", \
+                        "0.035447, 0.034210, 0.030808, 0.021409, -0.0042030, -0.072930, -0.25661", \
+                        "0.036295, 0.035049, 0.031642, 0.022244, -0.0033603, -0.072090, -0.25577", \
+                        "0.038186, 0.036943, 0.033537, 0.024136, -0.0014707, -0.070197, -0.25387");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.088303, 0.10643, 0.15322, 0.27421, 0.59234, 1.4387, 3.6973", \
-                        "0.093745, 0.11176, 0.15844, 0.27958, 0.59798, 1.4445, 3.7032", \
-                        "0.10629, 0.12407, 0.17059, 0.29195, 0.61094, 1.4579, 3.7168", \
-                        "0.13187, 0.14957, 0.19580, 0.31709, 0.63655, 1.4842, 3.7435", \
-                        "0.17967, 0.19729, 0.24330, 0.36419, 0.68371, 1.5320, 3.7919", \
-                        "0.27297, 0.29056, 0.33616, 0.45673, 0.77591, 1.6245, 3.8852", \
-                        "0.47026, 0.48777, 0.53279, 0.65248, 0.97102, 1.8195, 4.0807");
+                    values ("0.099845, 0.11847, 0.16690, 0.29289, 0.62500, 1.5095, 3.8703", \
+                        "0.10540, 0.12395, 0.17237, 0.29856, 0.63087, 1.5154, 3.8762", \
+                        "0.11796, 0.13638, 0.18477, 0.31142, 0.64429, 1.5291, 3.8901", \
+                        "0.14409, 0.16238, 0.21057, 0.33732, 0.67088, 1.5563, 3.9176", \
+                        "0.19310, 0.21133, 0.25934, 0.38579, 0.71959, 1.6058, 3.9676", \
+                        "0.28811, 0.30619, 0.35386, 0.48015, 0.81381, 1.7004, 4.0629", \
+                        "0.48049, 0.49847, 0.54567, 0.67120, 1.0045, 1.8912, 4.2543");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.27174, 0.27888, 0.29391, 0.32299, 0.38051, 0.50931, 0.83941", \
-                        "0.27437, 0.28150, 0.29651, 0.32560, 0.38314, 0.51192, 0.84202", \
-                        "0.28765, 0.29477, 0.30971, 0.33878, 0.39631, 0.52512, 0.85512", \
-                        "0.32471, 0.33181, 0.34674, 0.37579, 0.43333, 0.56214, 0.89215", \
-                        "0.41401, 0.42112, 0.43606, 0.46509, 0.52260, 0.65144, 0.98154", \
-                        "0.59547, 0.60252, 0.61744, 0.64645, 0.70395, 0.83276, 1.1628", \
-                        "0.93532, 0.94246, 0.95740, 0.98648, 1.0442, 1.1732, 1.5035");
+                    values ("0.27911, 0.28611, 0.30137, 0.33192, 0.39424, 0.53695, 0.90557", \
+                        "0.28142, 0.28847, 0.30373, 0.33429, 0.39662, 0.53938, 0.90801", \
+                        "0.29395, 0.30097, 0.31618, 0.34673, 0.40907, 0.55182, 0.92047", \
+                        "0.33033, 0.33728, 0.35246, 0.38296, 0.44529, 0.58805, 0.95667", \
+                        "0.41869, 0.42569, 0.44085, 0.47138, 0.53367, 0.67643, 1.0450", \
+                        "0.59606, 0.60298, 0.61813, 0.64860, 0.71086, 0.85357, 1.2222", \
+                        "0.92739, 0.93444, 0.94965, 0.98025, 1.0427, 1.1859, 1.5547");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067539, 0.089852, 0.14944, 0.30936, 0.73581, 1.8753, 4.9181", \
-                        "0.067595, 0.089885, 0.14946, 0.30939, 0.73583, 1.8753, 4.9181", \
-                        "0.067622, 0.089934, 0.14958, 0.30934, 0.73584, 1.8754, 4.9181", \
-                        "0.067689, 0.089952, 0.14970, 0.30923, 0.73595, 1.8754, 4.9181", \
-                        "0.068559, 0.090657, 0.15009, 0.30951, 0.73595, 1.8753, 4.9181", \
-                        "0.070977, 0.092053, 0.15069, 0.30996, 0.73606, 1.8754, 4.9180", \
-                        "0.078770, 0.096685, 0.15203, 0.30999, 0.73656, 1.8757, 4.9182");
+                    values ("0.080286, 0.10391, 0.16707, 0.33479, 0.78192, 1.9759, 5.1643", \
+                        "0.080372, 0.10391, 0.16690, 0.33476, 0.78189, 1.9758, 5.1645", \
+                        "0.080265, 0.10379, 0.16701, 0.33489, 0.78192, 1.9759, 5.1645", \
+                        "0.080312, 0.10386, 0.16679, 0.33490, 0.78183, 1.9758, 5.1645", \
+                        "0.081206, 0.10464, 0.16733, 0.33503, 0.78193, 1.9758, 5.1645", \
+                        "0.082994, 0.10567, 0.16795, 0.33544, 0.78217, 1.9759, 5.1644", \
+                        "0.087865, 0.10856, 0.16878, 0.33565, 0.78250, 1.9761, 5.1645");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031224, 0.035398, 0.045187, 0.067925, 0.12322, 0.27388, 0.69713", \
-                        "0.031252, 0.035399, 0.045231, 0.067960, 0.12321, 0.27386, 0.69714", \
-                        "0.031240, 0.035398, 0.045199, 0.067971, 0.12321, 0.27387, 0.69714", \
-                        "0.031230, 0.035387, 0.045193, 0.067980, 0.12323, 0.27385, 0.69714", \
-                        "0.031180, 0.035398, 0.045269, 0.068000, 0.12324, 0.27387, 0.69712", \
-                        "0.031277, 0.035403, 0.045266, 0.068001, 0.12321, 0.27386, 0.69708", \
-                        "0.031359, 0.035485, 0.045431, 0.068202, 0.12356, 0.27450, 0.69739");
+                    values ("0.034622, 0.038971, 0.049574, 0.074998, 0.13853, 0.31256, 0.79723", \
+                        "0.034568, 0.038967, 0.049552, 0.075013, 0.13858, 0.31249, 0.79716", \
+                        "0.034544, 0.038970, 0.049552, 0.075013, 0.13858, 0.31254, 0.79718", \
+                        "0.034621, 0.038978, 0.049567, 0.075042, 0.13856, 0.31251, 0.79722", \
+                        "0.034483, 0.038960, 0.049605, 0.075035, 0.13854, 0.31248, 0.79725", \
+                        "0.034582, 0.038918, 0.049579, 0.075025, 0.13851, 0.31254, 0.79725", \
+                        "0.034644, 0.039138, 0.049822, 0.075282, 0.13901, 0.31331, 0.79761");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079636, 0.097161, 0.14299, 0.26292, 0.58051, 1.4266, 3.6852", \
-                        "0.084539, 0.10197, 0.14781, 0.26831, 0.58659, 1.4332, 3.6919", \
-                        "0.098516, 0.11566, 0.16115, 0.28162, 0.60052, 1.4478, 3.7069", \
-                        "0.12994, 0.14691, 0.19210, 0.31203, 0.63087, 1.4789, 3.7387", \
-                        "0.19539, 0.21523, 0.26233, 0.38200, 0.70030, 1.5483, 3.8090", \
-                        "0.31756, 0.34573, 0.40830, 0.54280, 0.86168, 1.7095, 3.9704", \
-                        "0.53681, 0.58289, 0.68032, 0.86789, 1.2322, 2.0825, 4.3438");
+                    values ("0.091867, 0.11034, 0.15830, 0.28372, 0.61570, 1.5001, 3.8610", \
+                        "0.096457, 0.11487, 0.16310, 0.28923, 0.62183, 1.5067, 3.8677", \
+                        "0.11010, 0.12817, 0.17619, 0.30252, 0.63588, 1.5213, 3.8827", \
+                        "0.14126, 0.15926, 0.20674, 0.33257, 0.66616, 1.5524, 3.9144", \
+                        "0.20831, 0.22844, 0.27667, 0.40204, 0.73516, 1.6218, 3.9846", \
+                        "0.33480, 0.36235, 0.42515, 0.56259, 0.89586, 1.7823, 4.1458", \
+                        "0.56335, 0.60768, 0.70339, 0.89210, 1.2659, 2.1543, 4.5182");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015527, 0.018322, 0.025385, 0.043300, 0.089947, 0.21361, 0.54328", \
-                        "0.020810, 0.023486, 0.030444, 0.048329, 0.094977, 0.21863, 0.54830", \
-                        "0.030774, 0.034414, 0.042413, 0.060159, 0.10676, 0.23039, 0.56005", \
-                        "0.044277, 0.049939, 0.062306, 0.086598, 0.13420, 0.25770, 0.58728", \
-                        "0.060058, 0.069020, 0.088623, 0.12676, 0.19454, 0.32110, 0.65029", \
-                        "0.071036, 0.085555, 0.11728, 0.17839, 0.28513, 0.46270, 0.79635", \
-                        "0.051969, 0.076395, 0.12927, 0.22968, 0.40140, 0.68075, 1.1305");
+                    values ("0.018482, 0.021626, 0.029563, 0.049689, 0.10214, 0.24120, 0.61154", \
+                        "0.023651, 0.026701, 0.034567, 0.054692, 0.10716, 0.24624, 0.61660", \
+                        "0.034622, 0.038318, 0.046568, 0.066493, 0.11896, 0.25803, 0.62835", \
+                        "0.050120, 0.055821, 0.068488, 0.093754, 0.14635, 0.28531, 0.65557", \
+                        "0.069313, 0.078240, 0.098125, 0.13746, 0.20839, 0.34839, 0.71828", \
+                        "0.085659, 0.10001, 0.13184, 0.19436, 0.30547, 0.49240, 0.86340", \
+                        "0.074888, 0.098726, 0.15118, 0.25311, 0.43087, 0.72379, 1.1994");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066560, 0.089077, 0.14907, 0.30921, 0.73587, 1.8754, 4.9180", \
-                        "0.066521, 0.089162, 0.14925, 0.30919, 0.73580, 1.8753, 4.9181", \
-                        "0.066622, 0.089045, 0.14922, 0.30921, 0.73579, 1.8754, 4.9181", \
-                        "0.067499, 0.089392, 0.14929, 0.30910, 0.73594, 1.8754, 4.9181", \
-                        "0.081619, 0.10087, 0.15494, 0.30933, 0.73596, 1.8754, 4.9180", \
-                        "0.11829, 0.13964, 0.19238, 0.32917, 0.73663, 1.8754, 4.9180", \
-                        "0.19725, 0.22400, 0.28483, 0.42457, 0.78416, 1.8759, 4.9182");
+                    values ("0.080382, 0.10405, 0.16704, 0.33468, 0.78187, 1.9758, 5.1644", \
+                        "0.080320, 0.10404, 0.16715, 0.33469, 0.78188, 1.9759, 5.1645", \
+                        "0.080308, 0.10390, 0.16690, 0.33473, 0.78189, 1.9759, 5.1645", \
+                        "0.080545, 0.10403, 0.16710, 0.33466, 0.78180, 1.9759, 5.1645", \
+                        "0.093585, 0.11401, 0.17157, 0.33471, 0.78186, 1.9759, 5.1644", \
+                        "0.13166, 0.15334, 0.20781, 0.35236, 0.78192, 1.9759, 5.1643", \
+                        "0.21447, 0.24047, 0.30198, 0.44630, 0.82581, 1.9760, 5.1646");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011493, 0.014714, 0.023184, 0.045555, 0.10548, 0.26591, 0.69457", \
-                        "0.012013, 0.014892, 0.023003, 0.045514, 0.10548, 0.26589, 0.69462", \
-                        "0.017354, 0.019958, 0.026325, 0.046118, 0.10548, 0.26590, 0.69445", \
-                        "0.027837, 0.031695, 0.040248, 0.057272, 0.10790, 0.26592, 0.69455", \
-                        "0.046571, 0.052524, 0.065355, 0.090397, 0.13594, 0.27106, 0.69458", \
-                        "0.081329, 0.090577, 0.11071, 0.14835, 0.21464, 0.33264, 0.70127", \
-                        "0.14720, 0.16254, 0.19489, 0.25290, 0.35237, 0.52144, 0.82980");
+                    values ("0.014883, 0.018619, 0.028339, 0.054260, 0.12356, 0.30840, 0.80041", \
+                        "0.015029, 0.018530, 0.028186, 0.054269, 0.12361, 0.30835, 0.80058", \
+                        "0.020369, 0.023021, 0.030768, 0.054611, 0.12369, 0.30839, 0.80052", \
+                        "0.032144, 0.036060, 0.044929, 0.064278, 0.12504, 0.30842, 0.80042", \
+                        "0.053468, 0.059243, 0.072362, 0.098695, 0.14999, 0.31107, 0.80048", \
+                        "0.091990, 0.10143, 0.12123, 0.15974, 0.23021, 0.36558, 0.80362", \
+                        "0.16416, 0.17946, 0.21070, 0.26973, 0.37405, 0.55537, 0.91512");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0098682, 0.011289, 0.015017, 0.024772, 0.050610, 0.11936, 0.30062", \
-                        "0.0096998, 0.011121, 0.014860, 0.024650, 0.050546, 0.11932, 0.30062", \
-                        "0.0095783, 0.010972, 0.014691, 0.024481, 0.050439, 0.11927, 0.30061", \
-                        "0.0094984, 0.010881, 0.014557, 0.024314, 0.050253, 0.11916, 0.30057", \
-                        "0.0094440, 0.010816, 0.014471, 0.024184, 0.050079, 0.11900, 0.30057", \
-                        "0.0094060, 0.010772, 0.014414, 0.024104, 0.049960, 0.11883, 0.30060", \
-                        "0.0093889, 0.010750, 0.014381, 0.024060, 0.049885, 0.11873, 0.30078");
+                    values ("0.011156, 0.012581, 0.016290, 0.026026, 0.051843, 0.12050, 0.30041", \
+                        "0.010976, 0.012397, 0.016129, 0.025921, 0.051791, 0.12048, 0.30041", \
+                        "0.010836, 0.012238, 0.015947, 0.025757, 0.051690, 0.12043, 0.30041", \
+                        "0.010744, 0.012129, 0.015806, 0.025575, 0.051529, 0.12035, 0.30042", \
+                        "0.010687, 0.012059, 0.015713, 0.025436, 0.051345, 0.12020, 0.30046", \
+                        "0.010642, 0.012013, 0.015654, 0.025346, 0.051208, 0.12004, 0.30058", \
+                        "0.010619, 0.011984, 0.015617, 0.025296, 0.051124, 0.11994, 0.30093");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00047272, -0.00087045, -0.0044788, -0.014125, -0.039878, -0.10864, -0.29233", \
-                        "0.00037187, -0.00095962, -0.0045511, -0.014188, -0.039940, -0.10870, -0.29238", \
-                        "0.00025552, -0.0010737, -0.0046498, -0.014259, -0.040000, -0.10876, -0.29248", \
-                        "0.000091966, -0.0012238, -0.0047755, -0.014340, -0.040040, -0.10878, -0.29246", \
-                        "-0.000076389, -0.0013925, -0.0049334, -0.014464, -0.040115, -0.10883, -0.29246", \
-                        "-0.00014253, -0.0014777, -0.0050481, -0.014598, -0.040218, -0.10888, -0.29249", \
-                        "-0.0000074358, -0.0013703, -0.0049906, -0.014626, -0.040306, -0.10896, -0.29254");
+                    values ("0.00044761, -0.00090166, -0.0045091, -0.014149, -0.039901, -0.10868, -0.29235", \
+                        "0.00035923, -0.00098362, -0.0045818, -0.014214, -0.039961, -0.10873, -0.29241", \
+                        "0.00023591, -0.0010948, -0.0046719, -0.014282, -0.040013, -0.10878, -0.29245", \
+                        "0.000071112, -0.0012475, -0.0047968, -0.014367, -0.040066, -0.10881, -0.29248", \
+                        "-0.000098610, -0.0014162, -0.0049557, -0.014491, -0.040140, -0.10885, -0.29250", \
+                        "-0.00017278, -0.0015086, -0.0050767, -0.014625, -0.040244, -0.10891, -0.29253", \
+                        "-0.000054578, -0.0014143, -0.0050338, -0.014662, -0.040335, -0.10898, -0.29256");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079636, 0.097161, 0.14299, 0.26292, 0.58051, 1.4266, 3.6852", \
-                        "0.084539, 0.10197, 0.14781, 0.26831, 0.58659, 1.4332, 3.6919", \
-                        "0.098516, 0.11566, 0.16115, 0.28162, 0.60052, 1.4478, 3.7069", \
-                        "0.12994, 0.14691, 0.19210, 0.31203, 0.63087, 1.4789, 3.7387", \
-                        "0.19539, 0.21523, 0.26233, 0.38200, 0.70030, 1.5483, 3.8090", \
-                        "0.31756, 0.34573, 0.40830, 0.54280, 0.86168, 1.7095, 3.9704", \
-                        "0.53681, 0.58289, 0.68032, 0.86789, 1.2322, 2.0825, 4.3438");
+                    values ("0.091867, 0.11034, 0.15830, 0.28372, 0.61570, 1.5001, 3.8610", \
+                        "0.096457, 0.11487, 0.16310, 0.28923, 0.62183, 1.5067, 3.8677", \
+                        "0.11010, 0.12817, 0.17619, 0.30252, 0.63588, 1.5213, 3.8827", \
+                        "0.14126, 0.15926, 0.20674, 0.33257, 0.66616, 1.5524, 3.9144", \
+                        "0.20831, 0.22844, 0.27667, 0.40204, 0.73516, 1.6218, 3.9846", \
+                        "0.33480, 0.36235, 0.42515, 0.56259, 0.89586, 1.7823, 4.1458", \
+                        "0.56335, 0.60768, 0.70339, 0.89210, 1.2659, 2.1543, 4.5182");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015527, 0.018322, 0.025385, 0.043300, 0.089947, 0.21361, 0.54328", \
-                        "0.020810, 0.023486, 0.030444, 0.048329, 0.094977, 0.21863, 0.54830", \
-                        "0.030774, 0.034414, 0.042413, 0.060159, 0.10676, 0.23039, 0.56005", \
-                        "0.044277, 0.049939, 0.062306, 0.086598, 0.13420, 0.25770, 0.58728", \
-                        "0.060058, 0.069020, 0.088623, 0.12676, 0.19454, 0.32110, 0.65029", \
-                        "0.071036, 0.085555, 0.11728, 0.17839, 0.28513, 0.46270, 0.79635", \
-                        "0.051969, 0.076395, 0.12927, 0.22968, 0.40140, 0.68075, 1.1305");
+                    values ("0.018482, 0.021626, 0.029563, 0.049689, 0.10214, 0.24120, 0.61154", \
+                        "0.023651, 0.026701, 0.034567, 0.054692, 0.10716, 0.24624, 0.61660", \
+                        "0.034622, 0.038318, 0.046568, 0.066493, 0.11896, 0.25803, 0.62835", \
+                        "0.050120, 0.055821, 0.068488, 0.093754, 0.14635, 0.28531, 0.65557", \
+                        "0.069313, 0.078240, 0.098125, 0.13746, 0.20839, 0.34839, 0.71828", \
+                        "0.085659, 0.10001, 0.13184, 0.19436, 0.30547, 0.49240, 0.86340", \
+                        "0.074888, 0.098726, 0.15118, 0.25311, 0.43087, 0.72379, 1.1994");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066560, 0.089077, 0.14907, 0.30921, 0.73587, 1.8754, 4.9180", \
-                        "0.066521, 0.089162, 0.14925, 0.30919, 0.73580, 1.8753, 4.9181", \
-                        "0.066622, 0.089045, 0.14922, 0.30921, 0.73579, 1.8754, 4.9181", \
-                        "0.067499, 0.089392, 0.14929, 0.30910, 0.73594, 1.8754, 4.9181", \
-                        "0.081619, 0.10087, 0.15494, 0.30933, 0.73596, 1.8754, 4.9180", \
-                        "0.11829, 0.13964, 0.19238, 0.32917, 0.73663, 1.8754, 4.9180", \
-                        "0.19725, 0.22400, 0.28483, 0.42457, 0.78416, 1.8759, 4.9182");
+                    values ("0.080382, 0.10405, 0.16704, 0.33468, 0.78187, 1.9758, 5.1644", \
+                        "0.080320, 0.10404, 0.16715, 0.33469, 0.78188, 1.9759, 5.1645", \
+                        "0.080308, 0.10390, 0.16690, 0.33473, 0.78189, 1.9759, 5.1645", \
+                        "0.080545, 0.10403, 0.16710, 0.33466, 0.78180, 1.9759, 5.1645", \
+                        "0.093585, 0.11401, 0.17157, 0.33471, 0.78186, 1.9759, 5.1644", \
+                        "0.13166, 0.15334, 0.20781, 0.35236, 0.78192, 1.9759, 5.1643", \
+                        "0.21447, 0.24047, 0.30198, 0.44630, 0.82581, 1.9760, 5.1646");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011493, 0.014714, 0.023184, 0.045555, 0.10548, 0.26591, 0.69457", \
-                        "0.012013, 0.014892, 0.023003, 0.045514, 0.10548, 0.26589, 0.69462", \
-                        "0.017354, 0.019958, 0.026325, 0.046118, 0.10548, 0.26590, 0.69445", \
-                        "0.027837, 0.031695, 0.040248, 0.057272, 0.10790, 0.26592, 0.69455", \
-                        "0.046571, 0.052524, 0.065355, 0.090397, 0.13594, 0.27106, 0.69458", \
-                        "0.081329, 0.090577, 0.11071, 0.14835, 0.21464, 0.33264, 0.70127", \
-                        "0.14720, 0.16254, 0.19489, 0.25290, 0.35237, 0.52144, 0.82980");
+                    values ("0.014883, 0.018619, 0.028339, 0.054260, 0.12356, 0.30840, 0.80041", \
+                        "0.015029, 0.018530, 0.028186, 0.054269, 0.12361, 0.30835, 0.80058", \
+                        "0.020369, 0.023021, 0.030768, 0.054611, 0.12369, 0.30839, 0.80052", \
+                        "0.032144, 0.036060, 0.044929, 0.064278, 0.12504, 0.30842, 0.80042", \
+                        "0.053468, 0.059243, 0.072362, 0.098695, 0.14999, 0.31107, 0.80048", \
+                        "0.091990, 0.10143, 0.12123, 0.15974, 0.23021, 0.36558, 0.80362", \
+                        "0.16416, 0.17946, 0.21070, 0.26973, 0.37405, 0.55537, 0.91512");
                 }
             }
         }

@@ -52,7 +52,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v80") {
     }
     cell ("gatelabs__lsiso_1") {
         area : 47.546;
-        cell_leakage_power : 0.024781;
+        cell_leakage_power : 0.024782;
         leakage_power () {
             value : 0.022888;
             when : "!A&!SLEEP";
@@ -94,9 +94,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v80") {
         pin ("A") {
             direction : "input";
             isolation_cell_data_pin : true;
-            capacitance : 0.0046491;
-            rise_capacitance : 0.0046489;
-            fall_capacitance : 0.0046492;
+            capacitance : 0.0046925;
+            rise_capacitance : 0.0046925;
+            fall_capacitance : 0.0046924;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -106,9 +106,9 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v80") {
         pin ("SLEEP") {
             direction : "input";
             isolation_cell_enable_pin : true;
-            capacitance : 0.0021142;
-            rise_capacitance : 0.0021091;
-            fall_capacitance : 0.0021193;
+            capacitance : 0.0022275;
+            rise_capacitance : 0.0022234;
+            fall_capacitance : 0.0022316;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -117,7 +117,7 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "(A&!SLEEP)";
-            max_capacitance : 0.053267;
+            max_capacitance : 0.049206;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -130,46 +130,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.084302, 0.10239, 0.14900, 0.26972, 0.58757, 1.4338, 3.6924", \
-                        "0.088702, 0.10667, 0.15325, 0.27429, 0.59254, 1.4390, 3.6976", \
-                        "0.098512, 0.11631, 0.16281, 0.28415, 0.60306, 1.4500, 3.7088", \
-                        "0.11579, 0.13350, 0.17974, 0.30103, 0.62045, 1.4680, 3.7272", \
-                        "0.14438, 0.16200, 0.20806, 0.32911, 0.64864, 1.4969, 3.7567", \
-                        "0.19370, 0.21125, 0.25694, 0.37760, 0.69699, 1.5455, 3.8061", \
-                        "0.29023, 0.30778, 0.35286, 0.47273, 0.79142, 1.6400, 3.9011");
+                    values ("0.095819, 0.11437, 0.16261, 0.28831, 0.62025, 1.5047, 3.8654", \
+                        "0.10037, 0.11888, 0.16721, 0.29325, 0.62544, 1.5099, 3.8708", \
+                        "0.11031, 0.12873, 0.17711, 0.30365, 0.63644, 1.5212, 3.8822", \
+                        "0.12813, 0.14638, 0.19460, 0.32134, 0.65480, 1.5402, 3.9014", \
+                        "0.15772, 0.17594, 0.22405, 0.35064, 0.68443, 1.5705, 3.9322", \
+                        "0.20904, 0.22709, 0.27481, 0.40118, 0.73505, 1.6216, 3.9840", \
+                        "0.30440, 0.32233, 0.36958, 0.49531, 0.82871, 1.7156, 4.0787");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.24408, 0.25119, 0.26620, 0.29530, 0.35282, 0.48160, 0.81169", \
-                        "0.24564, 0.25278, 0.26776, 0.29682, 0.35436, 0.48318, 0.81323", \
-                        "0.25742, 0.26455, 0.27949, 0.30853, 0.36605, 0.49488, 0.82496", \
-                        "0.29079, 0.29790, 0.31286, 0.34186, 0.39937, 0.52820, 0.85832", \
-                        "0.36276, 0.36983, 0.38472, 0.41375, 0.47131, 0.60014, 0.93015", \
-                        "0.49105, 0.49817, 0.51318, 0.54239, 0.60011, 0.72899, 1.0590", \
-                        "0.71889, 0.72600, 0.74092, 0.77000, 0.82771, 0.95687, 1.2878");
+                    values ("0.25372, 0.26079, 0.27607, 0.30661, 0.36894, 0.51168, 0.88022", \
+                        "0.25475, 0.26179, 0.27704, 0.30760, 0.36994, 0.51267, 0.88128", \
+                        "0.26562, 0.27263, 0.28781, 0.31835, 0.38068, 0.52346, 0.89209", \
+                        "0.29830, 0.30531, 0.32048, 0.35096, 0.41331, 0.55608, 0.92471", \
+                        "0.36852, 0.37548, 0.39065, 0.42112, 0.48346, 0.62624, 0.99483", \
+                        "0.49326, 0.50028, 0.51555, 0.54628, 0.60882, 0.75162, 1.1203", \
+                        "0.71427, 0.72127, 0.73649, 0.76709, 0.82960, 0.97287, 1.3426");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067330, 0.089579, 0.14946, 0.30913, 0.73588, 1.8753, 4.9179", \
-                        "0.067378, 0.089719, 0.14941, 0.30930, 0.73584, 1.8753, 4.9180", \
-                        "0.067336, 0.089749, 0.14957, 0.30931, 0.73581, 1.8753, 4.9180", \
-                        "0.067546, 0.089905, 0.14935, 0.30924, 0.73591, 1.8753, 4.9181", \
-                        "0.068277, 0.090569, 0.15013, 0.30956, 0.73579, 1.8753, 4.9179", \
-                        "0.070246, 0.091786, 0.15048, 0.30977, 0.73621, 1.8754, 4.9181", \
-                        "0.077690, 0.095867, 0.15178, 0.31030, 0.73672, 1.8757, 4.9182");
+                    values ("0.080154, 0.10372, 0.16697, 0.33480, 0.78188, 1.9759, 5.1645", \
+                        "0.080166, 0.10372, 0.16689, 0.33470, 0.78188, 1.9759, 5.1644", \
+                        "0.080106, 0.10370, 0.16689, 0.33472, 0.78186, 1.9759, 5.1645", \
+                        "0.080439, 0.10373, 0.16681, 0.33488, 0.78182, 1.9758, 5.1644", \
+                        "0.081139, 0.10446, 0.16746, 0.33511, 0.78191, 1.9759, 5.1643", \
+                        "0.082568, 0.10540, 0.16781, 0.33575, 0.78233, 1.9759, 5.1645", \
+                        "0.087019, 0.10792, 0.16861, 0.33566, 0.78261, 1.9764, 5.1646");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031243, 0.035311, 0.045170, 0.067947, 0.12323, 0.27386, 0.69714", \
-                        "0.031232, 0.035387, 0.045239, 0.067970, 0.12322, 0.27383, 0.69714", \
-                        "0.031208, 0.035358, 0.045254, 0.067977, 0.12324, 0.27385, 0.69708", \
-                        "0.031223, 0.035375, 0.045271, 0.067982, 0.12323, 0.27388, 0.69710", \
-                        "0.031237, 0.035417, 0.045234, 0.067969, 0.12323, 0.27384, 0.69714", \
-                        "0.031571, 0.035690, 0.045685, 0.068479, 0.12355, 0.27397, 0.69711", \
-                        "0.031389, 0.035546, 0.045415, 0.068229, 0.12361, 0.27469, 0.69809");
+                    values ("0.034540, 0.038929, 0.049587, 0.075024, 0.13858, 0.31252, 0.79725", \
+                        "0.034600, 0.038911, 0.049588, 0.075008, 0.13853, 0.31256, 0.79725", \
+                        "0.034598, 0.038947, 0.049590, 0.075051, 0.13859, 0.31247, 0.79720", \
+                        "0.034481, 0.038967, 0.049569, 0.075051, 0.13859, 0.31248, 0.79721", \
+                        "0.034595, 0.038940, 0.049599, 0.075036, 0.13853, 0.31251, 0.79725", \
+                        "0.034916, 0.039346, 0.050052, 0.075538, 0.13889, 0.31261, 0.79704", \
+                        "0.034820, 0.039204, 0.049886, 0.075403, 0.13910, 0.31356, 0.79834");
                 }
             }
             internal_power () {
@@ -177,24 +177,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025353, 0.026826, 0.030612, 0.040409, 0.066267, 0.13503, 0.31630", \
-                        "0.025288, 0.026752, 0.030530, 0.040364, 0.066255, 0.13502, 0.31630", \
-                        "0.025231, 0.026676, 0.030449, 0.040315, 0.066260, 0.13507, 0.31642", \
-                        "0.025825, 0.027252, 0.031009, 0.040853, 0.066861, 0.13572, 0.31712", \
-                        "0.028014, 0.029436, 0.033160, 0.042978, 0.068996, 0.13792, 0.31948", \
-                        "0.033618, 0.035009, 0.038707, 0.048491, 0.074480, 0.14348, 0.32539", \
-                        "0.047261, 0.048620, 0.052240, 0.061969, 0.087892, 0.15691, 0.33943");
+                    values ("0.022977, 0.024413, 0.028142, 0.037885, 0.063698, 0.13235, 0.31225", \
+                        "0.022900, 0.024332, 0.028071, 0.037842, 0.063676, 0.13234, 0.31225", \
+                        "0.022929, 0.024352, 0.028101, 0.037911, 0.063796, 0.13248, 0.31243", \
+                        "0.023554, 0.024970, 0.028700, 0.038526, 0.064465, 0.13321, 0.31325", \
+                        "0.025622, 0.027024, 0.030734, 0.040536, 0.066505, 0.13532, 0.31558", \
+                        "0.030851, 0.032234, 0.035918, 0.045682, 0.071650, 0.14056, 0.32127", \
+                        "0.042984, 0.044331, 0.047977, 0.057715, 0.083634, 0.15260, 0.33417");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043909, 0.042714, 0.039401, 0.030101, 0.0045179, -0.064227, -0.24791", \
-                        "0.042720, 0.041520, 0.038200, 0.028876, 0.0032941, -0.065437, -0.24912", \
-                        "0.041841, 0.040649, 0.037313, 0.027978, 0.0023999, -0.066304, -0.24996", \
-                        "0.041283, 0.040072, 0.036730, 0.027385, 0.0018037, -0.066919, -0.25060", \
-                        "0.041490, 0.040280, 0.036923, 0.027589, 0.0020065, -0.066705, -0.25040", \
-                        "0.042344, 0.041129, 0.037773, 0.028421, 0.0028443, -0.065866, -0.24953", \
-                        "0.044492, 0.043275, 0.039913, 0.030558, 0.0049804, -0.063735, -0.24741");
+                    values ("0.040704, 0.039476, 0.036108, 0.026727, 0.0011149, -0.067630, -0.25132", \
+                        "0.039581, 0.038358, 0.034984, 0.025598, -0.000015498, -0.068749, -0.25243", \
+                        "0.038675, 0.037441, 0.034054, 0.024658, -0.00095087, -0.069685, -0.25336", \
+                        "0.038094, 0.036859, 0.033462, 0.024059, -0.0015526, -0.070283, -0.25396", \
+                        "0.038261, 0.037020, 0.033618, 0.024215, -0.0013939, -0.070119, -0.25380", \
+                        "0.038929, 0.037685, 0.034274, 0.024868, -0.00073496, -0.069463, -0.25313", \
+                        "0.040710, 0.039461, 0.036057, 0.026642, 0.0010293, -0.067693, -0.25136");
                 }
             }
             timing () {
@@ -206,46 +206,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.084302, 0.10239, 0.14900, 0.26972, 0.58757, 1.4338, 3.6924", \
-                        "0.088702, 0.10667, 0.15325, 0.27429, 0.59254, 1.4390, 3.6976", \
-                        "0.098512, 0.11631, 0.16281, 0.28415, 0.60306, 1.4500, 3.7088", \
-                        "0.11579, 0.13350, 0.17974, 0.30103, 0.62045, 1.4680, 3.7272", \
-                        "0.14438, 0.16200, 0.20806, 0.32911, 0.64864, 1.4969, 3.7567", \
-                        "0.19370, 0.21125, 0.25694, 0.37760, 0.69699, 1.5455, 3.8061", \
-                        "0.29023, 0.30778, 0.35286, 0.47273, 0.79142, 1.6400, 3.9011");
+                    values ("0.095819, 0.11437, 0.16261, 0.28831, 0.62025, 1.5047, 3.8654", \
+                        "0.10037, 0.11888, 0.16721, 0.29325, 0.62544, 1.5099, 3.8708", \
+                        "0.11031, 0.12873, 0.17711, 0.30365, 0.63644, 1.5212, 3.8822", \
+                        "0.12813, 0.14638, 0.19460, 0.32134, 0.65480, 1.5402, 3.9014", \
+                        "0.15772, 0.17594, 0.22405, 0.35064, 0.68443, 1.5705, 3.9322", \
+                        "0.20904, 0.22709, 0.27481, 0.40118, 0.73505, 1.6216, 3.9840", \
+                        "0.30440, 0.32233, 0.36958, 0.49531, 0.82871, 1.7156, 4.0787");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.24408, 0.25119, 0.26620, 0.29530, 0.35282, 0.48160, 0.81169", \
-                        "0.24564, 0.25278, 0.26776, 0.29682, 0.35436, 0.48318, 0.81323", \
-                        "0.25742, 0.26455, 0.27949, 0.30853, 0.36605, 0.49488, 0.82496", \
-                        "0.29079, 0.29790, 0.31286, 0.34186, 0.39937, 0.52820, 0.85832", \
-                        "0.36276, 0.36983, 0.38472, 0.41375, 0.47131, 0.60014, 0.93015", \
-                        "0.49105, 0.49817, 0.51318, 0.54239, 0.60011, 0.72899, 1.0590", \
-                        "0.71889, 0.72600, 0.74092, 0.77000, 0.82771, 0.95687, 1.2878");
+                    values ("0.25372, 0.26079, 0.27607, 0.30661, 0.36894, 0.51168, 0.88022", \
+                        "0.25475, 0.26179, 0.27704, 0.30760, 0.36994, 0.51267, 0.88128", \
+                        "0.26562, 0.27263, 0.28781, 0.31835, 0.38068, 0.52346, 0.89209", \
+                        "0.29830, 0.30531, 0.32048, 0.35096, 0.41331, 0.55608, 0.92471", \
+                        "0.36852, 0.37548, 0.39065, 0.42112, 0.48346, 0.62624, 0.99483", \
+                        "0.49326, 0.50028, 0.51555, 0.54628, 0.60882, 0.75162, 1.1203", \
+                        "0.71427, 0.72127, 0.73649, 0.76709, 0.82960, 0.97287, 1.3426");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.067330, 0.089579, 0.14946, 0.30913, 0.73588, 1.8753, 4.9179", \
-                        "0.067378, 0.089719, 0.14941, 0.30930, 0.73584, 1.8753, 4.9180", \
-                        "0.067336, 0.089749, 0.14957, 0.30931, 0.73581, 1.8753, 4.9180", \
-                        "0.067546, 0.089905, 0.14935, 0.30924, 0.73591, 1.8753, 4.9181", \
-                        "0.068277, 0.090569, 0.15013, 0.30956, 0.73579, 1.8753, 4.9179", \
-                        "0.070246, 0.091786, 0.15048, 0.30977, 0.73621, 1.8754, 4.9181", \
-                        "0.077690, 0.095867, 0.15178, 0.31030, 0.73672, 1.8757, 4.9182");
+                    values ("0.080154, 0.10372, 0.16697, 0.33480, 0.78188, 1.9759, 5.1645", \
+                        "0.080166, 0.10372, 0.16689, 0.33470, 0.78188, 1.9759, 5.1644", \
+                        "0.080106, 0.10370, 0.16689, 0.33472, 0.78186, 1.9759, 5.1645", \
+                        "0.080439, 0.10373, 0.16681, 0.33488, 0.78182, 1.9758, 5.1644", \
+                        "0.081139, 0.10446, 0.16746, 0.33511, 0.78191, 1.9759, 5.1643", \
+                        "0.082568, 0.10540, 0.16781, 0.33575, 0.78233, 1.9759, 5.1645", \
+                        "0.087019, 0.10792, 0.16861, 0.33566, 0.78261, 1.9764, 5.1646");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031243, 0.035311, 0.045170, 0.067947, 0.12323, 0.27386, 0.69714", \
-                        "0.031232, 0.035387, 0.045239, 0.067970, 0.12322, 0.27383, 0.69714", \
-                        "0.031208, 0.035358, 0.045254, 0.067977, 0.12324, 0.27385, 0.69708", \
-                        "0.031223, 0.035375, 0.045271, 0.067982, 0.12323, 0.27388, 0.69710", \
-                        "0.031237, 0.035417, 0.045234, 0.067969, 0.12323, 0.27384, 0.69714", \
-                        "0.031571, 0.035690, 0.045685, 0.068479, 0.12355, 0.27397, 0.69711", \
-                        "0.031389, 0.035546, 0.045415, 0.068229, 0.12361, 0.27469, 0.69809");
+                    values ("0.034540, 0.038929, 0.049587, 0.075024, 0.13858, 0.31252, 0.79725", \
+                        "0.034600, 0.038911, 0.049588, 0.075008, 0.13853, 0.31256, 0.79725", \
+                        "0.034598, 0.038947, 0.049590, 0.075051, 0.13859, 0.31247, 0.79720", \
+                        "0.034481, 0.038967, 0.049569, 0.075051, 0.13859, 0.31248, 0.79721", \
+                        "0.034595, 0.038940, 0.049599, 0.075036, 0.13853, 0.31251, 0.79725", \
+                        "0.034916, 0.039346, 0.050052, 0.075538, 0.13889, 0.31261, 0.79704", \
+                        "0.034820, 0.039204, 0.049886, 0.075403, 0.13910, 0.31356, 0.79834");
                 }
             }
             timing () {
@@ -255,46 +255,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079583, 0.097101, 0.14293, 0.26285, 0.58044, 1.4266, 3.6851", \
-                        "0.084485, 0.10191, 0.14775, 0.26827, 0.58653, 1.4331, 3.6918", \
-                        "0.098463, 0.11562, 0.16110, 0.28156, 0.60046, 1.4478, 3.7069", \
-                        "0.12990, 0.14688, 0.19204, 0.31198, 0.63081, 1.4788, 3.7386", \
-                        "0.19537, 0.21520, 0.26231, 0.38196, 0.70027, 1.5483, 3.8089", \
-                        "0.31755, 0.34571, 0.40828, 0.54277, 0.86165, 1.7094, 3.9704", \
-                        "0.53680, 0.58287, 0.68030, 0.86787, 1.2322, 2.0825, 4.3438");
+                    values ("0.091811, 0.11027, 0.15823, 0.28366, 0.61564, 1.5001, 3.8609", \
+                        "0.096395, 0.11482, 0.16304, 0.28917, 0.62177, 1.5066, 3.8676", \
+                        "0.11006, 0.12810, 0.17614, 0.30246, 0.63582, 1.5213, 3.8826", \
+                        "0.14122, 0.15921, 0.20667, 0.33253, 0.66612, 1.5524, 3.9144", \
+                        "0.20829, 0.22842, 0.27664, 0.40201, 0.73512, 1.6218, 3.9846", \
+                        "0.33479, 0.36234, 0.42513, 0.56257, 0.89583, 1.7823, 4.1458", \
+                        "0.56334, 0.60767, 0.70338, 0.89208, 1.2659, 2.1542, 4.5182");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015533, 0.018328, 0.025388, 0.043301, 0.089947, 0.21361, 0.54328", \
-                        "0.020815, 0.023490, 0.030447, 0.048330, 0.094977, 0.21863, 0.54830", \
-                        "0.030778, 0.034417, 0.042416, 0.060160, 0.10676, 0.23039, 0.56006", \
-                        "0.044277, 0.049941, 0.062310, 0.086599, 0.13420, 0.25770, 0.58728", \
-                        "0.060049, 0.069022, 0.088622, 0.12676, 0.19454, 0.32110, 0.65029", \
-                        "0.071034, 0.085554, 0.11727, 0.17839, 0.28513, 0.46270, 0.79635", \
-                        "0.051963, 0.076392, 0.12927, 0.22968, 0.40140, 0.68075, 1.1305");
+                    values ("0.018487, 0.021629, 0.029565, 0.049688, 0.10213, 0.24120, 0.61154", \
+                        "0.023654, 0.026704, 0.034568, 0.054692, 0.10716, 0.24624, 0.61660", \
+                        "0.034623, 0.038319, 0.046568, 0.066492, 0.11896, 0.25803, 0.62835", \
+                        "0.050119, 0.055820, 0.068489, 0.093753, 0.14635, 0.28531, 0.65558", \
+                        "0.069310, 0.078237, 0.098124, 0.13747, 0.20839, 0.34839, 0.71828", \
+                        "0.085653, 0.10000, 0.13184, 0.19436, 0.30547, 0.49240, 0.86339", \
+                        "0.074880, 0.098721, 0.15118, 0.25311, 0.43086, 0.72379, 1.1994");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066538, 0.089045, 0.14907, 0.30916, 0.73587, 1.8753, 4.9180", \
-                        "0.066497, 0.089118, 0.14920, 0.30907, 0.73575, 1.8752, 4.9181", \
-                        "0.066606, 0.089079, 0.14914, 0.30916, 0.73575, 1.8753, 4.9181", \
-                        "0.067480, 0.089343, 0.14925, 0.30907, 0.73584, 1.8753, 4.9181", \
-                        "0.081599, 0.10084, 0.15490, 0.30928, 0.73591, 1.8753, 4.9179", \
-                        "0.11829, 0.13963, 0.19235, 0.32913, 0.73659, 1.8754, 4.9181", \
-                        "0.19727, 0.22400, 0.28483, 0.42454, 0.78412, 1.8759, 4.9182");
+                    values ("0.080356, 0.10402, 0.16705, 0.33464, 0.78181, 1.9758, 5.1644", \
+                        "0.080292, 0.10402, 0.16712, 0.33464, 0.78185, 1.9759, 5.1645", \
+                        "0.080277, 0.10401, 0.16700, 0.33469, 0.78187, 1.9759, 5.1644", \
+                        "0.080514, 0.10401, 0.16707, 0.33461, 0.78174, 1.9758, 5.1645", \
+                        "0.093554, 0.11399, 0.17155, 0.33467, 0.78182, 1.9758, 5.1644", \
+                        "0.13166, 0.15333, 0.20779, 0.35234, 0.78189, 1.9759, 5.1643", \
+                        "0.21448, 0.24047, 0.30197, 0.44628, 0.82578, 1.9760, 5.1646");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011486, 0.014724, 0.023174, 0.045548, 0.10548, 0.26589, 0.69445", \
-                        "0.012004, 0.014884, 0.022996, 0.045506, 0.10548, 0.26589, 0.69460", \
-                        "0.017329, 0.019944, 0.026313, 0.046106, 0.10547, 0.26589, 0.69446", \
-                        "0.027785, 0.031678, 0.040233, 0.057265, 0.10788, 0.26592, 0.69455", \
-                        "0.046521, 0.052502, 0.065331, 0.090393, 0.13593, 0.27106, 0.69458", \
-                        "0.081300, 0.090557, 0.11070, 0.14834, 0.21463, 0.33264, 0.70131", \
-                        "0.14717, 0.16251, 0.19488, 0.25289, 0.35237, 0.52143, 0.82981");
+                    values ("0.014880, 0.018614, 0.028331, 0.054253, 0.12355, 0.30839, 0.80041", \
+                        "0.015021, 0.018522, 0.028179, 0.054263, 0.12361, 0.30832, 0.80058", \
+                        "0.020358, 0.023010, 0.030761, 0.054604, 0.12369, 0.30838, 0.80052", \
+                        "0.032115, 0.036045, 0.044916, 0.064274, 0.12503, 0.30842, 0.80029", \
+                        "0.053449, 0.059226, 0.072348, 0.098684, 0.14995, 0.31101, 0.80048", \
+                        "0.091970, 0.10141, 0.12121, 0.15973, 0.23020, 0.36558, 0.80361", \
+                        "0.16414, 0.17944, 0.21069, 0.26972, 0.37404, 0.55537, 0.91513");
                 }
             }
             internal_power () {
@@ -302,24 +302,24 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.0098426, 0.011263, 0.014990, 0.024745, 0.050584, 0.11933, 0.30059", \
-                        "0.0096737, 0.011095, 0.014844, 0.024624, 0.050520, 0.11930, 0.30059", \
-                        "0.0095521, 0.010946, 0.014665, 0.024449, 0.050399, 0.11924, 0.30058", \
-                        "0.0094721, 0.010854, 0.014531, 0.024288, 0.050226, 0.11913, 0.30054", \
-                        "0.0094177, 0.010790, 0.014440, 0.024157, 0.050053, 0.11897, 0.30055", \
-                        "0.0093802, 0.010746, 0.014388, 0.024078, 0.049933, 0.11881, 0.30057", \
-                        "0.0093625, 0.010723, 0.014355, 0.024034, 0.049859, 0.11870, 0.30075");
+                    values ("0.011129, 0.012555, 0.016264, 0.026000, 0.051818, 0.12047, 0.30039", \
+                        "0.010951, 0.012372, 0.016104, 0.025896, 0.051766, 0.12045, 0.30039", \
+                        "0.010809, 0.012213, 0.015922, 0.025732, 0.051664, 0.12041, 0.30039", \
+                        "0.010718, 0.012104, 0.015780, 0.025550, 0.051504, 0.12032, 0.30040", \
+                        "0.010661, 0.012034, 0.015688, 0.025411, 0.051319, 0.12018, 0.30043", \
+                        "0.010617, 0.011988, 0.015628, 0.025321, 0.051182, 0.12002, 0.30055", \
+                        "0.010594, 0.011958, 0.015591, 0.025270, 0.051099, 0.11991, 0.30091");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.00049917, -0.00084400, -0.0044524, -0.014098, -0.039847, -0.10861, -0.29228", \
-                        "0.00039839, -0.00093305, -0.0045246, -0.014162, -0.039914, -0.10867, -0.29236", \
-                        "0.00028207, -0.0010479, -0.0046234, -0.014233, -0.039973, -0.10873, -0.29245", \
-                        "0.00011819, -0.0011975, -0.0047492, -0.014317, -0.040014, -0.10875, -0.29243", \
-                        "-0.000050137, -0.0013663, -0.0049072, -0.014440, -0.040088, -0.10880, -0.29243", \
-                        "-0.00011636, -0.0014516, -0.0050217, -0.014571, -0.040192, -0.10886, -0.29247", \
-                        "0.000018659, -0.0013442, -0.0049646, -0.014600, -0.040280, -0.10893, -0.29251");
+                    values ("0.00047326, -0.00087603, -0.0044835, -0.014124, -0.039876, -0.10865, -0.29233", \
+                        "0.00038499, -0.00095791, -0.0045561, -0.014188, -0.039935, -0.10871, -0.29238", \
+                        "0.00026166, -0.0010691, -0.0046463, -0.014256, -0.039988, -0.10875, -0.29243", \
+                        "0.000096714, -0.0012219, -0.0047712, -0.014342, -0.040040, -0.10879, -0.29245", \
+                        "-0.000073109, -0.0013907, -0.0049301, -0.014465, -0.040115, -0.10883, -0.29247", \
+                        "-0.00014732, -0.0014832, -0.0050512, -0.014600, -0.040218, -0.10888, -0.29250", \
+                        "-0.000029128, -0.0013890, -0.0050083, -0.014636, -0.040309, -0.10896, -0.29254");
                 }
             }
             timing () {
@@ -331,46 +331,46 @@ library ("gatelabs__lsiso_1__tt_n40C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.079583, 0.097101, 0.14293, 0.26285, 0.58044, 1.4266, 3.6851", \
-                        "0.084485, 0.10191, 0.14775, 0.26827, 0.58653, 1.4331, 3.6918", \
-                        "0.098463, 0.11562, 0.16110, 0.28156, 0.60046, 1.4478, 3.7069", \
-                        "0.12990, 0.14688, 0.19204, 0.31198, 0.63081, 1.4788, 3.7386", \
-                        "0.19537, 0.21520, 0.26231, 0.38196, 0.70027, 1.5483, 3.8089", \
-                        "0.31755, 0.34571, 0.40828, 0.54277, 0.86165, 1.7094, 3.9704", \
-                        "0.53680, 0.58287, 0.68030, 0.86787, 1.2322, 2.0825, 4.3438");
+                    values ("0.091811, 0.11027, 0.15823, 0.28366, 0.61564, 1.5001, 3.8609", \
+                        "0.096395, 0.11482, 0.16304, 0.28917, 0.62177, 1.5066, 3.8676", \
+                        "0.11006, 0.12810, 0.17614, 0.30246, 0.63582, 1.5213, 3.8826", \
+                        "0.14122, 0.15921, 0.20667, 0.33253, 0.66612, 1.5524, 3.9144", \
+                        "0.20829, 0.22842, 0.27664, 0.40201, 0.73512, 1.6218, 3.9846", \
+                        "0.33479, 0.36234, 0.42513, 0.56257, 0.89583, 1.7823, 4.1458", \
+                        "0.56334, 0.60767, 0.70338, 0.89208, 1.2659, 2.1542, 4.5182");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.015533, 0.018328, 0.025388, 0.043301, 0.089947, 0.21361, 0.54328", \
-                        "0.020815, 0.023490, 0.030447, 0.048330, 0.094977, 0.21863, 0.54830", \
-                        "0.030778, 0.034417, 0.042416, 0.060160, 0.10676, 0.23039, 0.56006", \
-                        "0.044277, 0.049941, 0.062310, 0.086599, 0.13420, 0.25770, 0.58728", \
-                        "0.060049, 0.069022, 0.088622, 0.12676, 0.19454, 0.32110, 0.65029", \
-                        "0.071034, 0.085554, 0.11727, 0.17839, 0.28513, 0.46270, 0.79635", \
-                        "0.051963, 0.076392, 0.12927, 0.22968, 0.40140, 0.68075, 1.1305");
+                    values ("0.018487, 0.021629, 0.029565, 0.049688, 0.10213, 0.24120, 0.61154", \
+                        "0.023654, 0.026704, 0.034568, 0.054692, 0.10716, 0.24624, 0.61660", \
+                        "0.034623, 0.038319, 0.046568, 0.066492, 0.11896, 0.25803, 0.62835", \
+                        "0.050119, 0.055820, 0.068489, 0.093753, 0.14635, 0.28531, 0.65558", \
+                        "0.069310, 0.078237, 0.098124, 0.13747, 0.20839, 0.34839, 0.71828", \
+                        "0.085653, 0.10000, 0.13184, 0.19436, 0.30547, 0.49240, 0.86339", \
+                        "0.074880, 0.098721, 0.15118, 0.25311, 0.43086, 0.72379, 1.1994");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066538, 0.089045, 0.14907, 0.30916, 0.73587, 1.8753, 4.9180", \
-                        "0.066497, 0.089118, 0.14920, 0.30907, 0.73575, 1.8752, 4.9181", \
-                        "0.066606, 0.089079, 0.14914, 0.30916, 0.73575, 1.8753, 4.9181", \
-                        "0.067480, 0.089343, 0.14925, 0.30907, 0.73584, 1.8753, 4.9181", \
-                        "0.081599, 0.10084, 0.15490, 0.30928, 0.73591, 1.8753, 4.9179", \
-                        "0.11829, 0.13963, 0.19235, 0.32913, 0.73659, 1.8754, 4.9181", \
-                        "0.19727, 0.22400, 0.28483, 0.42454, 0.78412, 1.8759, 4.9182");
+                    values ("0.080356, 0.10402, 0.16705, 0.33464, 0.78181, 1.9758, 5.1644", \
+                        "0.080292, 0.10402, 0.16712, 0.33464, 0.78185, 1.9759, 5.1645", \
+                        "0.080277, 0.10401, 0.16700, 0.33469, 0.78187, 1.9759, 5.1644", \
+                        "0.080514, 0.10401, 0.16707, 0.33461, 0.78174, 1.9758, 5.1645", \
+                        "0.093554, 0.11399, 0.17155, 0.33467, 0.78182, 1.9758, 5.1644", \
+                        "0.13166, 0.15333, 0.20779, 0.35234, 0.78189, 1.9759, 5.1643", \
+                        "0.21448, 0.24047, 0.30197, 0.44628, 0.82578, 1.9760, 5.1646");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.011486, 0.014724, 0.023174, 0.045548, 0.10548, 0.26589, 0.69445", \
-                        "0.012004, 0.014884, 0.022996, 0.045506, 0.10548, 0.26589, 0.69460", \
-                        "0.017329, 0.019944, 0.026313, 0.046106, 0.10547, 0.26589, 0.69446", \
-                        "0.027785, 0.031678, 0.040233, 0.057265, 0.10788, 0.26592, 0.69455", \
-                        "0.046521, 0.052502, 0.065331, 0.090393, 0.13593, 0.27106, 0.69458", \
-                        "0.081300, 0.090557, 0.11070, 0.14834, 0.21463, 0.33264, 0.70131", \
-                        "0.14717, 0.16251, 0.19488, 0.25289, 0.35237, 0.52143, 0.82981");
+                    values ("0.014880, 0.018614, 0.028331, 0.054253, 0.12355, 0.30839, 0.80041", \
+                        "0.015021, 0.018522, 0.028179, 0.054263, 0.12361, 0.30832, 0.80058", \
+                        "0.020358, 0.023010, 0.030761, 0.054604, 0.12369, 0.30838, 0.80052", \
+                        "0.032115, 0.036045, 0.044916, 0.064274, 0.12503, 0.30842, 0.80029", \
+                        "0.053449, 0.059226, 0.072348, 0.098684, 0.14995, 0.31101, 0.80048", \
+                        "0.091970, 0.10141, 0.12121, 0.15973, 0.23020, 0.36558, 0.80361", \
+                        "0.16414, 0.17944, 0.21069, 0.26972, 0.37404, 0.55537, 0.91513");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045499;
-            rise_capacitance : 0.0045472;
-            fall_capacitance : 0.0045527;
+            capacitance : 0.0045962;
+            rise_capacitance : 0.0045973;
+            fall_capacitance : 0.0045952;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14602;
+            max_capacitance : 0.13123;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13466, 0.14737, 0.17382, 0.22126, 0.33458, 0.63720, 1.4451", \
-                        "0.14208, 0.15476, 0.18111, 0.22865, 0.34193, 0.64459, 1.4525", \
-                        "0.15999, 0.17270, 0.19909, 0.24654, 0.35980, 0.66253, 1.4705", \
-                        "0.20413, 0.21675, 0.24312, 0.29048, 0.40368, 0.70639, 1.5144", \
-                        "0.31435, 0.32693, 0.35302, 0.40015, 0.51302, 0.81573, 1.6238", \
-                        "0.58566, 0.59771, 0.62283, 0.66900, 0.78109, 1.0831, 1.8910", \
-                        "1.2058, 1.2179, 1.2426, 1.2878, 1.3983, 1.6987, 2.5056");
+                    values ("0.14972, 0.16205, 0.18751, 0.23610, 0.35791, 0.68282, 1.5500", \
+                        "0.15760, 0.16990, 0.19534, 0.24390, 0.36572, 0.69063, 1.5578", \
+                        "0.17595, 0.18820, 0.21365, 0.26220, 0.38399, 0.70894, 1.5761", \
+                        "0.21991, 0.23204, 0.25749, 0.30597, 0.42768, 0.75271, 1.6199", \
+                        "0.32785, 0.33995, 0.36513, 0.41343, 0.53498, 0.85992, 1.7274", \
+                        "0.59257, 0.60418, 0.62863, 0.67622, 0.79703, 1.1215, 1.9890", \
+                        "1.2026, 1.2144, 1.2388, 1.2855, 1.4046, 1.7275, 2.5939");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.67974, 0.68566, 0.69844, 0.72319, 0.77215, 0.88252, 1.1671", \
-                        "0.68464, 0.69063, 0.70334, 0.72816, 0.77701, 0.88743, 1.1720", \
-                        "0.69847, 0.70435, 0.71710, 0.74194, 0.79094, 0.90133, 1.1860", \
-                        "0.73613, 0.74212, 0.75481, 0.77960, 0.82857, 0.93899, 1.2236", \
-                        "0.83264, 0.83861, 0.85129, 0.87607, 0.92490, 1.0351, 1.3199", \
-                        "1.0642, 1.0701, 1.0828, 1.1077, 1.1568, 1.2670, 1.5512", \
-                        "1.6107, 1.6166, 1.6293, 1.6543, 1.7034, 1.8138, 2.0984");
+                    values ("0.64561, 0.65164, 0.66479, 0.69108, 0.74440, 0.86764, 1.1870", \
+                        "0.65055, 0.65655, 0.66977, 0.69606, 0.74939, 0.87262, 1.1920", \
+                        "0.66447, 0.67054, 0.68369, 0.71000, 0.76333, 0.88658, 1.2060", \
+                        "0.70228, 0.70830, 0.72145, 0.74772, 0.80106, 0.92419, 1.2439", \
+                        "0.79859, 0.80463, 0.81771, 0.84393, 0.89730, 1.0203, 1.3396", \
+                        "1.0295, 1.0356, 1.0487, 1.0751, 1.1286, 1.2515, 1.5709", \
+                        "1.5747, 1.5806, 1.5939, 1.6203, 1.6739, 1.7969, 2.1163");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052213, 0.061554, 0.078791, 0.12241, 0.27391, 0.70489, 1.8582", \
-                        "0.052207, 0.061511, 0.078729, 0.12237, 0.27419, 0.70495, 1.8584", \
-                        "0.052165, 0.061572, 0.078729, 0.12237, 0.27388, 0.70520, 1.8584", \
-                        "0.052059, 0.061426, 0.078577, 0.12236, 0.27389, 0.70521, 1.8584", \
-                        "0.051730, 0.060995, 0.078092, 0.12220, 0.27404, 0.70491, 1.8580", \
-                        "0.050094, 0.059416, 0.076692, 0.12190, 0.27418, 0.70501, 1.8584", \
-                        "0.055120, 0.063200, 0.078617, 0.12239, 0.27410, 0.70556, 1.8584");
+                    values ("0.056444, 0.064863, 0.081952, 0.13222, 0.30061, 0.76922, 2.0230", \
+                        "0.056452, 0.064830, 0.081879, 0.13217, 0.30061, 0.76917, 2.0230", \
+                        "0.056416, 0.064737, 0.081823, 0.13221, 0.30061, 0.76932, 2.0230", \
+                        "0.056190, 0.064764, 0.081693, 0.13215, 0.30060, 0.76927, 2.0229", \
+                        "0.055461, 0.063883, 0.081021, 0.13190, 0.30067, 0.76948, 2.0228", \
+                        "0.053533, 0.062216, 0.079935, 0.13174, 0.30068, 0.76949, 2.0231", \
+                        "0.058922, 0.066931, 0.083030, 0.13287, 0.30066, 0.76971, 2.0232");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023490, 0.027581, 0.036640, 0.056396, 0.10432, 0.23738, 0.61116", \
-                        "0.023496, 0.027590, 0.036671, 0.056414, 0.10433, 0.23738, 0.61117", \
-                        "0.023503, 0.027563, 0.036670, 0.056414, 0.10435, 0.23738, 0.61128", \
-                        "0.023484, 0.027587, 0.036672, 0.056423, 0.10435, 0.23738, 0.61120", \
-                        "0.023499, 0.027590, 0.036673, 0.056431, 0.10436, 0.23737, 0.61128", \
-                        "0.023540, 0.027588, 0.036690, 0.056433, 0.10436, 0.23739, 0.61118", \
-                        "0.023535, 0.027597, 0.036692, 0.056445, 0.10436, 0.23739, 0.61122");
+                    values ("0.026456, 0.030682, 0.040537, 0.062974, 0.11933, 0.27552, 0.71040", \
+                        "0.026441, 0.030713, 0.040536, 0.063003, 0.11934, 0.27553, 0.71032", \
+                        "0.026459, 0.030725, 0.040530, 0.063008, 0.11936, 0.27559, 0.71021", \
+                        "0.026483, 0.030692, 0.040540, 0.062997, 0.11936, 0.27551, 0.71008", \
+                        "0.026472, 0.030700, 0.040549, 0.063000, 0.11932, 0.27554, 0.71072", \
+                        "0.026472, 0.030698, 0.040557, 0.062988, 0.11937, 0.27551, 0.71067", \
+                        "0.026473, 0.030741, 0.040556, 0.062989, 0.11937, 0.27553, 0.71026");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043769, 0.045078, 0.048995, 0.060097, 0.090382, 0.17130, 0.38709", \
-                        "0.043668, 0.044988, 0.048898, 0.060023, 0.090270, 0.17121, 0.38689", \
-                        "0.043714, 0.045030, 0.048944, 0.060066, 0.090333, 0.17125, 0.38696", \
-                        "0.044613, 0.045930, 0.049833, 0.060938, 0.091186, 0.17211, 0.38784", \
-                        "0.048849, 0.050175, 0.054083, 0.065157, 0.095319, 0.17622, 0.39198", \
-                        "0.063089, 0.064414, 0.068280, 0.079216, 0.10914, 0.18987, 0.40562", \
-                        "0.096414, 0.097693, 0.10148, 0.11221, 0.14173, 0.22193, 0.43744");
+                    values ("0.039946, 0.041320, 0.045295, 0.056458, 0.086727, 0.16761, 0.38329", \
+                        "0.039882, 0.041256, 0.045233, 0.056393, 0.086666, 0.16755, 0.38323", \
+                        "0.039961, 0.041332, 0.045307, 0.056466, 0.086731, 0.16763, 0.38331", \
+                        "0.040755, 0.042132, 0.046111, 0.057255, 0.087490, 0.16840, 0.38410", \
+                        "0.044281, 0.045663, 0.049643, 0.060766, 0.090954, 0.17186, 0.38759", \
+                        "0.056307, 0.057687, 0.061627, 0.072619, 0.10261, 0.18341, 0.39917", \
+                        "0.085727, 0.087063, 0.090897, 0.10164, 0.13122, 0.21149, 0.42703");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069176, 0.067528, 0.063291, 0.052113, 0.022085, -0.058475, -0.27403", \
-                        "0.068691, 0.067048, 0.062797, 0.051631, 0.021566, -0.058961, -0.27451", \
-                        "0.067935, 0.066290, 0.062042, 0.050856, 0.020840, -0.059719, -0.27522", \
-                        "0.067070, 0.065433, 0.061169, 0.049984, 0.019940, -0.060608, -0.27614", \
-                        "0.066312, 0.064660, 0.060411, 0.049220, 0.019213, -0.061342, -0.27689", \
-                        "0.065674, 0.064052, 0.059795, 0.048592, 0.018629, -0.061961, -0.27751", \
-                        "0.065690, 0.064043, 0.059816, 0.048658, 0.018651, -0.061892, -0.27741");
+                    values ("0.061005, 0.059391, 0.055184, 0.044031, 0.013992, -0.066585, -0.28217", \
+                        "0.060547, 0.058941, 0.054730, 0.043573, 0.013541, -0.067034, -0.28262", \
+                        "0.059851, 0.058238, 0.054033, 0.042873, 0.012837, -0.067736, -0.28329", \
+                        "0.059045, 0.057423, 0.053208, 0.042053, 0.012011, -0.068586, -0.28412", \
+                        "0.058333, 0.056716, 0.052498, 0.041315, 0.011306, -0.069274, -0.28485", \
+                        "0.057735, 0.056127, 0.051916, 0.040742, 0.010736, -0.069865, -0.28540", \
+                        "0.058033, 0.056403, 0.052215, 0.041048, 0.011067, -0.069529, -0.28507");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13466, 0.14737, 0.17382, 0.22126, 0.33458, 0.63720, 1.4451", \
-                        "0.14208, 0.15476, 0.18111, 0.22865, 0.34193, 0.64459, 1.4525", \
-                        "0.15999, 0.17270, 0.19909, 0.24654, 0.35980, 0.66253, 1.4705", \
-                        "0.20413, 0.21675, 0.24312, 0.29048, 0.40368, 0.70639, 1.5144", \
-                        "0.31435, 0.32693, 0.35302, 0.40015, 0.51302, 0.81573, 1.6238", \
-                        "0.58566, 0.59771, 0.62283, 0.66900, 0.78109, 1.0831, 1.8910", \
-                        "1.2058, 1.2179, 1.2426, 1.2878, 1.3983, 1.6987, 2.5056");
+                    values ("0.14972, 0.16205, 0.18751, 0.23610, 0.35791, 0.68282, 1.5500", \
+                        "0.15760, 0.16990, 0.19534, 0.24390, 0.36572, 0.69063, 1.5578", \
+                        "0.17595, 0.18820, 0.21365, 0.26220, 0.38399, 0.70894, 1.5761", \
+                        "0.21991, 0.23204, 0.25749, 0.30597, 0.42768, 0.75271, 1.6199", \
+                        "0.32785, 0.33995, 0.36513, 0.41343, 0.53498, 0.85992, 1.7274", \
+                        "0.59257, 0.60418, 0.62863, 0.67622, 0.79703, 1.1215, 1.9890", \
+                        "1.2026, 1.2144, 1.2388, 1.2855, 1.4046, 1.7275, 2.5939");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.67974, 0.68566, 0.69844, 0.72319, 0.77215, 0.88252, 1.1671", \
-                        "0.68464, 0.69063, 0.70334, 0.72816, 0.77701, 0.88743, 1.1720", \
-                        "0.69847, 0.70435, 0.71710, 0.74194, 0.79094, 0.90133, 1.1860", \
-                        "0.73613, 0.74212, 0.75481, 0.77960, 0.82857, 0.93899, 1.2236", \
-                        "0.83264, 0.83861, 0.85129, 0.87607, 0.92490, 1.0351, 1.3199", \
-                        "1.0642, 1.0701, 1.0828, 1.1077, 1.1568, 1.2670, 1.5512", \
-                        "1.6107, 1.6166, 1.6293, 1.6543, 1.7034, 1.8138, 2.0984");
+                    values ("0.64561, 0.65164, 0.66479, 0.69108, 0.74440, 0.86764, 1.1870", \
+                        "0.65055, 0.65655, 0.66977, 0.69606, 0.74939, 0.87262, 1.1920", \
+                        "0.66447, 0.67054, 0.68369, 0.71000, 0.76333, 0.88658, 1.2060", \
+                        "0.70228, 0.70830, 0.72145, 0.74772, 0.80106, 0.92419, 1.2439", \
+                        "0.79859, 0.80463, 0.81771, 0.84393, 0.89730, 1.0203, 1.3396", \
+                        "1.0295, 1.0356, 1.0487, 1.0751, 1.1286, 1.2515, 1.5709", \
+                        "1.5747, 1.5806, 1.5939, 1.6203, 1.6739, 1.7969, 2.1163");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052213, 0.061554, 0.078791, 0.12241, 0.27391, 0.70489, 1.8582", \
-                        "0.052207, 0.061511, 0.078729, 0.12237, 0.27419, 0.70495, 1.8584", \
-                        "0.052165, 0.061572, 0.078729, 0.12237, 0.27388, 0.70520, 1.8584", \
-                        "0.052059, 0.061426, 0.078577, 0.12236, 0.27389, 0.70521, 1.8584", \
-                        "0.051730, 0.060995, 0.078092, 0.12220, 0.27404, 0.70491, 1.8580", \
-                        "0.050094, 0.059416, 0.076692, 0.12190, 0.27418, 0.70501, 1.8584", \
-                        "0.055120, 0.063200, 0.078617, 0.12239, 0.27410, 0.70556, 1.8584");
+                    values ("0.056444, 0.064863, 0.081952, 0.13222, 0.30061, 0.76922, 2.0230", \
+                        "0.056452, 0.064830, 0.081879, 0.13217, 0.30061, 0.76917, 2.0230", \
+                        "0.056416, 0.064737, 0.081823, 0.13221, 0.30061, 0.76932, 2.0230", \
+                        "0.056190, 0.064764, 0.081693, 0.13215, 0.30060, 0.76927, 2.0229", \
+                        "0.055461, 0.063883, 0.081021, 0.13190, 0.30067, 0.76948, 2.0228", \
+                        "0.053533, 0.062216, 0.079935, 0.13174, 0.30068, 0.76949, 2.0231", \
+                        "0.058922, 0.066931, 0.083030, 0.13287, 0.30066, 0.76971, 2.0232");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023490, 0.027581, 0.036640, 0.056396, 0.10432, 0.23738, 0.61116", \
-                        "0.023496, 0.027590, 0.036671, 0.056414, 0.10433, 0.23738, 0.61117", \
-                        "0.023503, 0.027563, 0.036670, 0.056414, 0.10435, 0.23738, 0.61128", \
-                        "0.023484, 0.027587, 0.036672, 0.056423, 0.10435, 0.23738, 0.61120", \
-                        "0.023499, 0.027590, 0.036673, 0.056431, 0.10436, 0.23737, 0.61128", \
-                        "0.023540, 0.027588, 0.036690, 0.056433, 0.10436, 0.23739, 0.61118", \
-                        "0.023535, 0.027597, 0.036692, 0.056445, 0.10436, 0.23739, 0.61122");
+                    values ("0.026456, 0.030682, 0.040537, 0.062974, 0.11933, 0.27552, 0.71040", \
+                        "0.026441, 0.030713, 0.040536, 0.063003, 0.11934, 0.27553, 0.71032", \
+                        "0.026459, 0.030725, 0.040530, 0.063008, 0.11936, 0.27559, 0.71021", \
+                        "0.026483, 0.030692, 0.040540, 0.062997, 0.11936, 0.27551, 0.71008", \
+                        "0.026472, 0.030700, 0.040549, 0.063000, 0.11932, 0.27554, 0.71072", \
+                        "0.026472, 0.030698, 0.040557, 0.062988, 0.11937, 0.27551, 0.71067", \
+                        "0.026473, 0.030741, 0.040556, 0.062989, 0.11937, 0.27553, 0.71026");
                 }
             }
         }

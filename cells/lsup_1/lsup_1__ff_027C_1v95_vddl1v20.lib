@@ -58,7 +58,7 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v20") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.031347;
+            value : 0.031346;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046596;
-            rise_capacitance : 0.0046597;
-            fall_capacitance : 0.0046595;
+            capacitance : 0.0046948;
+            rise_capacitance : 0.0046948;
+            fall_capacitance : 0.0046949;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14602;
+            max_capacitance : 0.13126;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064465, 0.072175, 0.090442, 0.13481, 0.24919, 0.55223, 1.3600", \
-                        "0.071120, 0.078832, 0.097072, 0.14143, 0.25580, 0.55888, 1.3668", \
-                        "0.087286, 0.094974, 0.11316, 0.15742, 0.27189, 0.57493, 1.3829", \
-                        "0.12712, 0.13471, 0.15266, 0.19660, 0.31094, 0.61421, 1.4224", \
-                        "0.21783, 0.22639, 0.24470, 0.28794, 0.40180, 0.70494, 1.5133", \
-                        "0.40893, 0.41946, 0.44078, 0.48405, 0.59658, 0.89897, 1.7072", \
-                        "0.81676, 0.82871, 0.85291, 0.89754, 1.0085, 1.3093, 2.1165");
+                    values ("0.072716, 0.080930, 0.10050, 0.14785, 0.27048, 0.59566, 1.4628", \
+                        "0.079481, 0.087692, 0.10725, 0.15461, 0.27729, 0.60245, 1.4696", \
+                        "0.095663, 0.10385, 0.12333, 0.17064, 0.29341, 0.61856, 1.4858", \
+                        "0.13531, 0.14336, 0.16261, 0.20966, 0.33246, 0.65784, 1.5251", \
+                        "0.22708, 0.23551, 0.25459, 0.30100, 0.42338, 0.74886, 1.6163", \
+                        "0.41784, 0.42797, 0.44894, 0.49495, 0.61622, 0.94103, 1.8085", \
+                        "0.81706, 0.82861, 0.85251, 0.89897, 1.0186, 1.3420, 2.2087");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30323, 0.30921, 0.32188, 0.34668, 0.39560, 0.50576, 0.79042", \
-                        "0.30765, 0.31359, 0.32631, 0.35113, 0.39999, 0.51022, 0.79466", \
-                        "0.32130, 0.32725, 0.33995, 0.36471, 0.41360, 0.52380, 0.80834", \
-                        "0.35798, 0.36392, 0.37661, 0.40140, 0.45030, 0.56050, 0.84510", \
-                        "0.44819, 0.45412, 0.46681, 0.49153, 0.54037, 0.65056, 0.93516", \
-                        "0.65892, 0.66490, 0.67755, 0.70232, 0.75117, 0.86127, 1.1459", \
-                        "1.0718, 1.0778, 1.0905, 1.1153, 1.1642, 1.2745, 1.5589");
+                    values ("0.30113, 0.30717, 0.32037, 0.34667, 0.40005, 0.52302, 0.84246", \
+                        "0.30565, 0.31170, 0.32486, 0.35121, 0.40458, 0.52753, 0.84704", \
+                        "0.31923, 0.32525, 0.33842, 0.36475, 0.41810, 0.54110, 0.86061", \
+                        "0.35559, 0.36167, 0.37479, 0.40110, 0.45445, 0.57741, 0.89700", \
+                        "0.44527, 0.45132, 0.46445, 0.49074, 0.54403, 0.66695, 0.98640", \
+                        "0.65319, 0.65923, 0.67239, 0.69867, 0.75199, 0.87488, 1.1944", \
+                        "1.0528, 1.0589, 1.0721, 1.0984, 1.1518, 1.2749, 1.5943");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026564, 0.034244, 0.054959, 0.11294, 0.27339, 0.70500, 1.8577", \
-                        "0.026590, 0.034231, 0.054982, 0.11303, 0.27334, 0.70499, 1.8580", \
-                        "0.026590, 0.034256, 0.054945, 0.11285, 0.27340, 0.70496, 1.8582", \
-                        "0.026930, 0.034484, 0.055032, 0.11305, 0.27347, 0.70482, 1.8582", \
-                        "0.033309, 0.039808, 0.057918, 0.11334, 0.27348, 0.70505, 1.8581", \
-                        "0.043751, 0.051008, 0.066806, 0.11606, 0.27355, 0.70491, 1.8583", \
-                        "0.053190, 0.061176, 0.076823, 0.12104, 0.27402, 0.70542, 1.8585");
+                    values ("0.031747, 0.039998, 0.062267, 0.12541, 0.30000, 0.76929, 2.0228", \
+                        "0.031744, 0.039981, 0.062226, 0.12539, 0.30003, 0.76929, 2.0227", \
+                        "0.031785, 0.040032, 0.062302, 0.12534, 0.30006, 0.76906, 2.0225", \
+                        "0.031874, 0.040099, 0.062374, 0.12548, 0.30003, 0.76921, 2.0227", \
+                        "0.036816, 0.043975, 0.064112, 0.12571, 0.30022, 0.76902, 2.0227", \
+                        "0.046616, 0.053730, 0.071400, 0.12769, 0.30024, 0.76940, 2.0228", \
+                        "0.057235, 0.064834, 0.080977, 0.13184, 0.30056, 0.76952, 2.0226");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022857, 0.026920, 0.036039, 0.055942, 0.10410, 0.23730, 0.61125", \
-                        "0.022838, 0.026936, 0.036041, 0.055963, 0.10410, 0.23733, 0.61116", \
-                        "0.022867, 0.026924, 0.036053, 0.055926, 0.10410, 0.23730, 0.61120", \
-                        "0.022863, 0.026936, 0.036052, 0.055944, 0.10410, 0.23733, 0.61126", \
-                        "0.022840, 0.026937, 0.036054, 0.055952, 0.10411, 0.23733, 0.61122", \
-                        "0.022846, 0.026929, 0.036053, 0.055975, 0.10409, 0.23727, 0.61126", \
-                        "0.022940, 0.027031, 0.036174, 0.056103, 0.10426, 0.23749, 0.61123");
+                    values ("0.026128, 0.030381, 0.040231, 0.062788, 0.11925, 0.27550, 0.71070", \
+                        "0.026113, 0.030376, 0.040224, 0.062776, 0.11925, 0.27582, 0.71033", \
+                        "0.026134, 0.030377, 0.040230, 0.062794, 0.11933, 0.27555, 0.71028", \
+                        "0.026132, 0.030373, 0.040229, 0.062776, 0.11926, 0.27582, 0.71002", \
+                        "0.026128, 0.030363, 0.040227, 0.062800, 0.11933, 0.27564, 0.71071", \
+                        "0.026128, 0.030363, 0.040220, 0.062793, 0.11931, 0.27551, 0.70993", \
+                        "0.026202, 0.030450, 0.040334, 0.062899, 0.11947, 0.27596, 0.71073");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032813, 0.034424, 0.038786, 0.050384, 0.080883, 0.16179, 0.37745", \
-                        "0.032803, 0.034409, 0.038764, 0.050360, 0.080868, 0.16177, 0.37743", \
-                        "0.033128, 0.034723, 0.039074, 0.050638, 0.081139, 0.16207, 0.37773", \
-                        "0.035061, 0.036638, 0.040920, 0.052400, 0.082884, 0.16388, 0.37960", \
-                        "0.041709, 0.043199, 0.047344, 0.058657, 0.089031, 0.17001, 0.38580", \
-                        "0.056606, 0.057992, 0.061945, 0.072975, 0.10301, 0.18381, 0.39959", \
-                        "0.086290, 0.087584, 0.091375, 0.10215, 0.13178, 0.21209, 0.42767");
+                    values ("0.029455, 0.031074, 0.035452, 0.047029, 0.077469, 0.15834, 0.37399", \
+                        "0.029441, 0.031058, 0.035430, 0.047011, 0.077458, 0.15834, 0.37398", \
+                        "0.029743, 0.031354, 0.035710, 0.047274, 0.077740, 0.15864, 0.37429", \
+                        "0.031487, 0.033070, 0.037372, 0.048864, 0.079336, 0.16030, 0.37599", \
+                        "0.037533, 0.039047, 0.043218, 0.054560, 0.084930, 0.16592, 0.38167", \
+                        "0.050821, 0.052241, 0.056240, 0.067323, 0.097434, 0.17826, 0.39404", \
+                        "0.076782, 0.078122, 0.081966, 0.092765, 0.12246, 0.20288, 0.41850");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048424, 0.046808, 0.042636, 0.031540, 0.0015492, -0.079102, -0.29467", \
-                        "0.047800, 0.046177, 0.042017, 0.030926, 0.00091254, -0.079723, -0.29531", \
-                        "0.047107, 0.045470, 0.041295, 0.030192, 0.00017955, -0.080473, -0.29606", \
-                        "0.046489, 0.044889, 0.040705, 0.029576, -0.00043445, -0.081070, -0.29661", \
-                        "0.046061, 0.044440, 0.040268, 0.029144, -0.00086908, -0.081509, -0.29709", \
-                        "0.047684, 0.046058, 0.041876, 0.030750, 0.00073971, -0.079884, -0.29546", \
-                        "0.054000, 0.052375, 0.048191, 0.037052, 0.0070300, -0.073566, -0.28910");
+                    values ("0.043640, 0.042047, 0.037889, 0.026792, -0.0032401, -0.083895, -0.29948", \
+                        "0.043092, 0.041496, 0.037340, 0.026235, -0.0037914, -0.084446, -0.30003", \
+                        "0.042440, 0.040848, 0.036683, 0.025580, -0.0044545, -0.085115, -0.30069", \
+                        "0.041862, 0.040272, 0.036100, 0.024984, -0.0050541, -0.085703, -0.30128", \
+                        "0.041440, 0.039842, 0.035676, 0.024561, -0.0054908, -0.086149, -0.30171", \
+                        "0.043064, 0.041461, 0.037297, 0.026176, -0.0038699, -0.084510, -0.30009", \
+                        "0.048465, 0.046864, 0.042689, 0.031558, 0.0015145, -0.079110, -0.29465");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.064465, 0.072175, 0.090442, 0.13481, 0.24919, 0.55223, 1.3600", \
-                        "0.071120, 0.078832, 0.097072, 0.14143, 0.25580, 0.55888, 1.3668", \
-                        "0.087286, 0.094974, 0.11316, 0.15742, 0.27189, 0.57493, 1.3829", \
-                        "0.12712, 0.13471, 0.15266, 0.19660, 0.31094, 0.61421, 1.4224", \
-                        "0.21783, 0.22639, 0.24470, 0.28794, 0.40180, 0.70494, 1.5133", \
-                        "0.40893, 0.41946, 0.44078, 0.48405, 0.59658, 0.89897, 1.7072", \
-                        "0.81676, 0.82871, 0.85291, 0.89754, 1.0085, 1.3093, 2.1165");
+                    values ("0.072716, 0.080930, 0.10050, 0.14785, 0.27048, 0.59566, 1.4628", \
+                        "0.079481, 0.087692, 0.10725, 0.15461, 0.27729, 0.60245, 1.4696", \
+                        "0.095663, 0.10385, 0.12333, 0.17064, 0.29341, 0.61856, 1.4858", \
+                        "0.13531, 0.14336, 0.16261, 0.20966, 0.33246, 0.65784, 1.5251", \
+                        "0.22708, 0.23551, 0.25459, 0.30100, 0.42338, 0.74886, 1.6163", \
+                        "0.41784, 0.42797, 0.44894, 0.49495, 0.61622, 0.94103, 1.8085", \
+                        "0.81706, 0.82861, 0.85251, 0.89897, 1.0186, 1.3420, 2.2087");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.30323, 0.30921, 0.32188, 0.34668, 0.39560, 0.50576, 0.79042", \
-                        "0.30765, 0.31359, 0.32631, 0.35113, 0.39999, 0.51022, 0.79466", \
-                        "0.32130, 0.32725, 0.33995, 0.36471, 0.41360, 0.52380, 0.80834", \
-                        "0.35798, 0.36392, 0.37661, 0.40140, 0.45030, 0.56050, 0.84510", \
-                        "0.44819, 0.45412, 0.46681, 0.49153, 0.54037, 0.65056, 0.93516", \
-                        "0.65892, 0.66490, 0.67755, 0.70232, 0.75117, 0.86127, 1.1459", \
-                        "1.0718, 1.0778, 1.0905, 1.1153, 1.1642, 1.2745, 1.5589");
+                    values ("0.30113, 0.30717, 0.32037, 0.34667, 0.40005, 0.52302, 0.84246", \
+                        "0.30565, 0.31170, 0.32486, 0.35121, 0.40458, 0.52753, 0.84704", \
+                        "0.31923, 0.32525, 0.33842, 0.36475, 0.41810, 0.54110, 0.86061", \
+                        "0.35559, 0.36167, 0.37479, 0.40110, 0.45445, 0.57741, 0.89700", \
+                        "0.44527, 0.45132, 0.46445, 0.49074, 0.54403, 0.66695, 0.98640", \
+                        "0.65319, 0.65923, 0.67239, 0.69867, 0.75199, 0.87488, 1.1944", \
+                        "1.0528, 1.0589, 1.0721, 1.0984, 1.1518, 1.2749, 1.5943");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026564, 0.034244, 0.054959, 0.11294, 0.27339, 0.70500, 1.8577", \
-                        "0.026590, 0.034231, 0.054982, 0.11303, 0.27334, 0.70499, 1.8580", \
-                        "0.026590, 0.034256, 0.054945, 0.11285, 0.27340, 0.70496, 1.8582", \
-                        "0.026930, 0.034484, 0.055032, 0.11305, 0.27347, 0.70482, 1.8582", \
-                        "0.033309, 0.039808, 0.057918, 0.11334, 0.27348, 0.70505, 1.8581", \
-                        "0.043751, 0.051008, 0.066806, 0.11606, 0.27355, 0.70491, 1.8583", \
-                        "0.053190, 0.061176, 0.076823, 0.12104, 0.27402, 0.70542, 1.8585");
+                    values ("0.031747, 0.039998, 0.062267, 0.12541, 0.30000, 0.76929, 2.0228", \
+                        "0.031744, 0.039981, 0.062226, 0.12539, 0.30003, 0.76929, 2.0227", \
+                        "0.031785, 0.040032, 0.062302, 0.12534, 0.30006, 0.76906, 2.0225", \
+                        "0.031874, 0.040099, 0.062374, 0.12548, 0.30003, 0.76921, 2.0227", \
+                        "0.036816, 0.043975, 0.064112, 0.12571, 0.30022, 0.76902, 2.0227", \
+                        "0.046616, 0.053730, 0.071400, 0.12769, 0.30024, 0.76940, 2.0228", \
+                        "0.057235, 0.064834, 0.080977, 0.13184, 0.30056, 0.76952, 2.0226");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022857, 0.026920, 0.036039, 0.055942, 0.10410, 0.23730, 0.61125", \
-                        "0.022838, 0.026936, 0.036041, 0.055963, 0.10410, 0.23733, 0.61116", \
-                        "0.022867, 0.026924, 0.036053, 0.055926, 0.10410, 0.23730, 0.61120", \
-                        "0.022863, 0.026936, 0.036052, 0.055944, 0.10410, 0.23733, 0.61126", \
-                        "0.022840, 0.026937, 0.036054, 0.055952, 0.10411, 0.23733, 0.61122", \
-                        "0.022846, 0.026929, 0.036053, 0.055975, 0.10409, 0.23727, 0.61126", \
-                        "0.022940, 0.027031, 0.036174, 0.056103, 0.10426, 0.23749, 0.61123");
+                    values ("0.026128, 0.030381, 0.040231, 0.062788, 0.11925, 0.27550, 0.71070", \
+                        "0.026113, 0.030376, 0.040224, 0.062776, 0.11925, 0.27582, 0.71033", \
+                        "0.026134, 0.030377, 0.040230, 0.062794, 0.11933, 0.27555, 0.71028", \
+                        "0.026132, 0.030373, 0.040229, 0.062776, 0.11926, 0.27582, 0.71002", \
+                        "0.026128, 0.030363, 0.040227, 0.062800, 0.11933, 0.27564, 0.71071", \
+                        "0.026128, 0.030363, 0.040220, 0.062793, 0.11931, 0.27551, 0.70993", \
+                        "0.026202, 0.030450, 0.040334, 0.062899, 0.11947, 0.27596, 0.71073");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v40") {
         area : 45.043;
         cell_leakage_power : 0.036157;
         leakage_power () {
-            value : 0.040277;
+            value : 0.040278;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047328;
-            rise_capacitance : 0.0047360;
-            fall_capacitance : 0.0047297;
+            capacitance : 0.0047776;
+            rise_capacitance : 0.0047773;
+            fall_capacitance : 0.0047778;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14605;
+            max_capacitance : 0.13125;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048083, 0.055101, 0.072839, 0.11696, 0.23118, 0.53407, 1.3418", \
-                        "0.054034, 0.061025, 0.078709, 0.12280, 0.23711, 0.54001, 1.3478", \
-                        "0.068457, 0.075357, 0.092839, 0.13685, 0.25126, 0.55428, 1.3622", \
-                        "0.10046, 0.10739, 0.12459, 0.16828, 0.28269, 0.58591, 1.3941", \
-                        "0.16136, 0.16956, 0.18754, 0.23088, 0.34477, 0.64806, 1.4563", \
-                        "0.28288, 0.29312, 0.31383, 0.35703, 0.46995, 0.77266, 1.5809", \
-                        "0.53654, 0.54820, 0.57203, 0.61630, 0.72747, 1.0287, 1.8361");
+                    values ("0.055172, 0.062928, 0.082079, 0.12923, 0.25172, 0.57665, 1.4438", \
+                        "0.061119, 0.068846, 0.087977, 0.13514, 0.25771, 0.58271, 1.4498", \
+                        "0.075470, 0.083078, 0.10206, 0.14922, 0.27196, 0.59708, 1.4643", \
+                        "0.10785, 0.11538, 0.13404, 0.18093, 0.30375, 0.62914, 1.4965", \
+                        "0.17049, 0.17871, 0.19767, 0.24419, 0.36669, 0.69220, 1.5596", \
+                        "0.29328, 0.30317, 0.32366, 0.36969, 0.49127, 0.81632, 1.6839", \
+                        "0.54040, 0.55180, 0.57515, 0.62149, 0.74144, 1.0652, 1.9323");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21806, 0.22403, 0.23672, 0.26150, 0.31033, 0.42051, 0.70500", \
-                        "0.22147, 0.22743, 0.24012, 0.26488, 0.31373, 0.42388, 0.70851", \
-                        "0.23383, 0.23977, 0.25247, 0.27721, 0.32603, 0.43624, 0.72073", \
-                        "0.26737, 0.27334, 0.28602, 0.31071, 0.35955, 0.46972, 0.75439", \
-                        "0.34754, 0.35352, 0.36618, 0.39088, 0.43970, 0.54992, 0.83458", \
-                        "0.49700, 0.50296, 0.51568, 0.54046, 0.58935, 0.69954, 0.98409", \
-                        "0.75085, 0.75680, 0.76947, 0.79424, 0.84317, 0.95348, 1.2383");
+                    values ("0.22293, 0.22899, 0.24216, 0.26848, 0.32181, 0.44475, 0.76422", \
+                        "0.22629, 0.23233, 0.24550, 0.27182, 0.32517, 0.44812, 0.76760", \
+                        "0.23834, 0.24439, 0.25754, 0.28382, 0.33714, 0.46010, 0.77964", \
+                        "0.27150, 0.27752, 0.29069, 0.31696, 0.37024, 0.49323, 0.81282", \
+                        "0.35040, 0.35641, 0.36954, 0.39582, 0.44910, 0.57210, 0.89165", \
+                        "0.49408, 0.50014, 0.51332, 0.53968, 0.59307, 0.71605, 1.0355", \
+                        "0.73722, 0.74330, 0.75645, 0.78278, 0.83619, 0.95933, 1.2792");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021978, 0.030371, 0.052667, 0.11226, 0.27328, 0.70490, 1.8579", \
-                        "0.021986, 0.030380, 0.052682, 0.11225, 0.27334, 0.70494, 1.8579", \
-                        "0.022061, 0.030408, 0.052670, 0.11223, 0.27303, 0.70470, 1.8581", \
-                        "0.024161, 0.031755, 0.053073, 0.11228, 0.27326, 0.70477, 1.8581", \
-                        "0.031422, 0.038098, 0.056597, 0.11304, 0.27308, 0.70499, 1.8582", \
-                        "0.042089, 0.049070, 0.064941, 0.11535, 0.27355, 0.70490, 1.8583", \
-                        "0.051673, 0.059488, 0.074897, 0.12011, 0.27404, 0.70520, 1.8582");
+                    values ("0.027426, 0.036468, 0.060201, 0.12478, 0.30002, 0.76907, 2.0227", \
+                        "0.027430, 0.036465, 0.060206, 0.12482, 0.30004, 0.76923, 2.0227", \
+                        "0.027428, 0.036462, 0.060242, 0.12483, 0.30002, 0.76916, 2.0228", \
+                        "0.028920, 0.037432, 0.060503, 0.12473, 0.30006, 0.76914, 2.0228", \
+                        "0.035286, 0.042555, 0.063300, 0.12551, 0.30015, 0.76902, 2.0227", \
+                        "0.045014, 0.051929, 0.069812, 0.12718, 0.30052, 0.76945, 2.0225", \
+                        "0.055085, 0.062693, 0.079210, 0.13084, 0.30072, 0.76987, 2.0228");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022761, 0.026820, 0.035942, 0.055856, 0.10405, 0.23732, 0.61119", \
-                        "0.022742, 0.026827, 0.035950, 0.055846, 0.10406, 0.23732, 0.61125", \
-                        "0.022742, 0.026838, 0.035951, 0.055883, 0.10407, 0.23732, 0.61120", \
-                        "0.022762, 0.026835, 0.035959, 0.055862, 0.10404, 0.23732, 0.61127", \
-                        "0.022765, 0.026839, 0.035951, 0.055884, 0.10406, 0.23732, 0.61127", \
-                        "0.022864, 0.026968, 0.036128, 0.056084, 0.10420, 0.23735, 0.61119", \
-                        "0.022872, 0.026948, 0.036100, 0.056018, 0.10422, 0.23766, 0.61176");
+                    values ("0.026096, 0.030335, 0.040194, 0.062753, 0.11932, 0.27569, 0.71043", \
+                        "0.026072, 0.030333, 0.040203, 0.062759, 0.11925, 0.27571, 0.71040", \
+                        "0.026074, 0.030320, 0.040186, 0.062755, 0.11927, 0.27572, 0.71024", \
+                        "0.026071, 0.030322, 0.040176, 0.062755, 0.11925, 0.27552, 0.71009", \
+                        "0.026056, 0.030321, 0.040180, 0.062773, 0.11923, 0.27550, 0.71061", \
+                        "0.026210, 0.030469, 0.040371, 0.062973, 0.11948, 0.27555, 0.71071", \
+                        "0.026153, 0.030429, 0.040307, 0.062917, 0.11948, 0.27613, 0.71049");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030532, 0.032229, 0.036696, 0.048330, 0.078788, 0.15963, 0.37526", \
-                        "0.030589, 0.032276, 0.036722, 0.048343, 0.078837, 0.15966, 0.37531", \
-                        "0.031110, 0.032759, 0.037159, 0.048752, 0.079252, 0.16016, 0.37582", \
-                        "0.033402, 0.034994, 0.039305, 0.050821, 0.081332, 0.16230, 0.37801", \
-                        "0.039200, 0.040715, 0.044892, 0.056248, 0.086630, 0.16764, 0.38343", \
-                        "0.052064, 0.053460, 0.057440, 0.068527, 0.098656, 0.17950, 0.39530", \
-                        "0.078511, 0.079815, 0.083652, 0.094453, 0.12414, 0.20457, 0.42020");
+                    values ("0.027252, 0.028947, 0.033407, 0.044987, 0.075368, 0.15620, 0.37182", \
+                        "0.027281, 0.028970, 0.033422, 0.045008, 0.075402, 0.15624, 0.37186", \
+                        "0.027773, 0.029429, 0.033834, 0.045419, 0.075861, 0.15674, 0.37238", \
+                        "0.029906, 0.031512, 0.035837, 0.047359, 0.077838, 0.15879, 0.37447", \
+                        "0.035282, 0.036808, 0.041007, 0.052373, 0.082782, 0.16377, 0.37952", \
+                        "0.046931, 0.048364, 0.052388, 0.063528, 0.093703, 0.17457, 0.39034", \
+                        "0.070092, 0.071457, 0.075327, 0.086194, 0.11596, 0.19647, 0.41213");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046488, 0.044894, 0.040737, 0.029657, -0.00037607, -0.081026, -0.29661", \
-                        "0.045634, 0.044028, 0.039866, 0.028787, -0.0012475, -0.081896, -0.29746", \
-                        "0.044840, 0.043250, 0.039073, 0.027970, -0.0020579, -0.082711, -0.29834", \
-                        "0.044254, 0.042653, 0.038485, 0.027374, -0.0026523, -0.083327, -0.29888", \
-                        "0.044753, 0.043131, 0.038961, 0.027847, -0.0021836, -0.082829, -0.29840", \
-                        "0.047505, 0.045888, 0.041715, 0.030583, 0.00055762, -0.080089, -0.29565", \
-                        "0.053096, 0.051490, 0.047299, 0.036164, 0.0061535, -0.074482, -0.29004");
+                    values ("0.042460, 0.040869, 0.036723, 0.025632, -0.0044146, -0.085085, -0.30066", \
+                        "0.041698, 0.040106, 0.035957, 0.024852, -0.0051907, -0.085855, -0.30143", \
+                        "0.040941, 0.039340, 0.035186, 0.024075, -0.0059792, -0.086635, -0.30221", \
+                        "0.040356, 0.038761, 0.034606, 0.023481, -0.0065780, -0.087231, -0.30280", \
+                        "0.040848, 0.039251, 0.035096, 0.023969, -0.0060944, -0.086740, -0.30231", \
+                        "0.043127, 0.041527, 0.037364, 0.026227, -0.0038229, -0.084470, -0.30004", \
+                        "0.047879, 0.046291, 0.042115, 0.030980, 0.00093004, -0.079723, -0.29527");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048083, 0.055101, 0.072839, 0.11696, 0.23118, 0.53407, 1.3418", \
-                        "0.054034, 0.061025, 0.078709, 0.12280, 0.23711, 0.54001, 1.3478", \
-                        "0.068457, 0.075357, 0.092839, 0.13685, 0.25126, 0.55428, 1.3622", \
-                        "0.10046, 0.10739, 0.12459, 0.16828, 0.28269, 0.58591, 1.3941", \
-                        "0.16136, 0.16956, 0.18754, 0.23088, 0.34477, 0.64806, 1.4563", \
-                        "0.28288, 0.29312, 0.31383, 0.35703, 0.46995, 0.77266, 1.5809", \
-                        "0.53654, 0.54820, 0.57203, 0.61630, 0.72747, 1.0287, 1.8361");
+                    values ("0.055172, 0.062928, 0.082079, 0.12923, 0.25172, 0.57665, 1.4438", \
+                        "0.061119, 0.068846, 0.087977, 0.13514, 0.25771, 0.58271, 1.4498", \
+                        "0.075470, 0.083078, 0.10206, 0.14922, 0.27196, 0.59708, 1.4643", \
+                        "0.10785, 0.11538, 0.13404, 0.18093, 0.30375, 0.62914, 1.4965", \
+                        "0.17049, 0.17871, 0.19767, 0.24419, 0.36669, 0.69220, 1.5596", \
+                        "0.29328, 0.30317, 0.32366, 0.36969, 0.49127, 0.81632, 1.6839", \
+                        "0.54040, 0.55180, 0.57515, 0.62149, 0.74144, 1.0652, 1.9323");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21806, 0.22403, 0.23672, 0.26150, 0.31033, 0.42051, 0.70500", \
-                        "0.22147, 0.22743, 0.24012, 0.26488, 0.31373, 0.42388, 0.70851", \
-                        "0.23383, 0.23977, 0.25247, 0.27721, 0.32603, 0.43624, 0.72073", \
-                        "0.26737, 0.27334, 0.28602, 0.31071, 0.35955, 0.46972, 0.75439", \
-                        "0.34754, 0.35352, 0.36618, 0.39088, 0.43970, 0.54992, 0.83458", \
-                        "0.49700, 0.50296, 0.51568, 0.54046, 0.58935, 0.69954, 0.98409", \
-                        "0.75085, 0.75680, 0.76947, 0.79424, 0.84317, 0.95348, 1.2383");
+                    values ("0.22293, 0.22899, 0.24216, 0.26848, 0.32181, 0.44475, 0.76422", \
+                        "0.22629, 0.23233, 0.24550, 0.27182, 0.32517, 0.44812, 0.76760", \
+                        "0.23834, 0.24439, 0.25754, 0.28382, 0.33714, 0.46010, 0.77964", \
+                        "0.27150, 0.27752, 0.29069, 0.31696, 0.37024, 0.49323, 0.81282", \
+                        "0.35040, 0.35641, 0.36954, 0.39582, 0.44910, 0.57210, 0.89165", \
+                        "0.49408, 0.50014, 0.51332, 0.53968, 0.59307, 0.71605, 1.0355", \
+                        "0.73722, 0.74330, 0.75645, 0.78278, 0.83619, 0.95933, 1.2792");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021978, 0.030371, 0.052667, 0.11226, 0.27328, 0.70490, 1.8579", \
-                        "0.021986, 0.030380, 0.052682, 0.11225, 0.27334, 0.70494, 1.8579", \
-                        "0.022061, 0.030408, 0.052670, 0.11223, 0.27303, 0.70470, 1.8581", \
-                        "0.024161, 0.031755, 0.053073, 0.11228, 0.27326, 0.70477, 1.8581", \
-                        "0.031422, 0.038098, 0.056597, 0.11304, 0.27308, 0.70499, 1.8582", \
-                        "0.042089, 0.049070, 0.064941, 0.11535, 0.27355, 0.70490, 1.8583", \
-                        "0.051673, 0.059488, 0.074897, 0.12011, 0.27404, 0.70520, 1.8582");
+                    values ("0.027426, 0.036468, 0.060201, 0.12478, 0.30002, 0.76907, 2.0227", \
+                        "0.027430, 0.036465, 0.060206, 0.12482, 0.30004, 0.76923, 2.0227", \
+                        "0.027428, 0.036462, 0.060242, 0.12483, 0.30002, 0.76916, 2.0228", \
+                        "0.028920, 0.037432, 0.060503, 0.12473, 0.30006, 0.76914, 2.0228", \
+                        "0.035286, 0.042555, 0.063300, 0.12551, 0.30015, 0.76902, 2.0227", \
+                        "0.045014, 0.051929, 0.069812, 0.12718, 0.30052, 0.76945, 2.0225", \
+                        "0.055085, 0.062693, 0.079210, 0.13084, 0.30072, 0.76987, 2.0228");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022761, 0.026820, 0.035942, 0.055856, 0.10405, 0.23732, 0.61119", \
-                        "0.022742, 0.026827, 0.035950, 0.055846, 0.10406, 0.23732, 0.61125", \
-                        "0.022742, 0.026838, 0.035951, 0.055883, 0.10407, 0.23732, 0.61120", \
-                        "0.022762, 0.026835, 0.035959, 0.055862, 0.10404, 0.23732, 0.61127", \
-                        "0.022765, 0.026839, 0.035951, 0.055884, 0.10406, 0.23732, 0.61127", \
-                        "0.022864, 0.026968, 0.036128, 0.056084, 0.10420, 0.23735, 0.61119", \
-                        "0.022872, 0.026948, 0.036100, 0.056018, 0.10422, 0.23766, 0.61176");
+                    values ("0.026096, 0.030335, 0.040194, 0.062753, 0.11932, 0.27569, 0.71043", \
+                        "0.026072, 0.030333, 0.040203, 0.062759, 0.11925, 0.27571, 0.71040", \
+                        "0.026074, 0.030320, 0.040186, 0.062755, 0.11927, 0.27572, 0.71024", \
+                        "0.026071, 0.030322, 0.040176, 0.062755, 0.11925, 0.27552, 0.71009", \
+                        "0.026056, 0.030321, 0.040180, 0.062773, 0.11923, 0.27550, 0.71061", \
+                        "0.026210, 0.030469, 0.040371, 0.062973, 0.11948, 0.27555, 0.71071", \
+                        "0.026153, 0.030429, 0.040307, 0.062917, 0.11948, 0.27613, 0.71049");
                 }
             }
         }

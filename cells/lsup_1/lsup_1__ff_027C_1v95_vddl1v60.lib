@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047978;
-            rise_capacitance : 0.0047953;
-            fall_capacitance : 0.0048003;
+            capacitance : 0.0048437;
+            rise_capacitance : 0.0048440;
+            fall_capacitance : 0.0048435;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14601;
+            max_capacitance : 0.13124;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041023, 0.047951, 0.065558, 0.10949, 0.22360, 0.52629, 1.3340", \
-                        "0.046335, 0.053206, 0.070720, 0.11466, 0.22887, 0.53168, 1.3394", \
-                        "0.058522, 0.065251, 0.082553, 0.12646, 0.24086, 0.54387, 1.3517", \
-                        "0.080904, 0.087749, 0.10495, 0.14860, 0.26302, 0.56624, 1.3742", \
-                        "0.11886, 0.12672, 0.14446, 0.18786, 0.30202, 0.60523, 1.4136", \
-                        "0.18731, 0.19737, 0.21766, 0.26085, 0.37405, 0.67701, 1.4852", \
-                        "0.32308, 0.33459, 0.35791, 0.40186, 0.51327, 0.81481, 1.6225");
+                    values ("0.047953, 0.055629, 0.074640, 0.12157, 0.24390, 0.56886, 1.4359", \
+                        "0.053222, 0.060849, 0.079820, 0.12682, 0.24923, 0.57421, 1.4413", \
+                        "0.065363, 0.072857, 0.091656, 0.13873, 0.26139, 0.58652, 1.4537", \
+                        "0.088195, 0.095724, 0.11442, 0.16129, 0.28415, 0.60948, 1.4767", \
+                        "0.12771, 0.13578, 0.15466, 0.20130, 0.32395, 0.64951, 1.5170", \
+                        "0.19856, 0.20831, 0.22854, 0.27459, 0.39637, 0.72170, 1.5894", \
+                        "0.33157, 0.34270, 0.36551, 0.41162, 0.53182, 0.85594, 1.7233");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18531, 0.19127, 0.20397, 0.22873, 0.27755, 0.38771, 0.67235", \
-                        "0.18774, 0.19371, 0.20638, 0.23113, 0.27995, 0.39012, 0.67478", \
-                        "0.19878, 0.20472, 0.21739, 0.24211, 0.29092, 0.40110, 0.68575", \
-                        "0.22901, 0.23495, 0.24760, 0.27233, 0.32114, 0.43133, 0.71580", \
-                        "0.28970, 0.29563, 0.30830, 0.33300, 0.38181, 0.49202, 0.77661", \
-                        "0.38632, 0.39227, 0.40495, 0.42976, 0.47876, 0.58932, 0.87400", \
-                        "0.54154, 0.54749, 0.56015, 0.58492, 0.63384, 0.74425, 1.0295");
+                    values ("0.19263, 0.19869, 0.21186, 0.23819, 0.29152, 0.41447, 0.73394", \
+                        "0.19488, 0.20094, 0.21410, 0.24041, 0.29373, 0.41668, 0.73625", \
+                        "0.20546, 0.21151, 0.22465, 0.25093, 0.30425, 0.42717, 0.74660", \
+                        "0.23522, 0.24127, 0.25443, 0.28069, 0.33399, 0.45693, 0.77639", \
+                        "0.29374, 0.29977, 0.31288, 0.33913, 0.39242, 0.51541, 0.83500", \
+                        "0.38604, 0.39209, 0.40528, 0.43165, 0.48521, 0.60861, 0.92828", \
+                        "0.53480, 0.54087, 0.55406, 0.58037, 0.63384, 0.75715, 1.0773");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020868, 0.029440, 0.052067, 0.11195, 0.27316, 0.70464, 1.8576", \
-                        "0.020863, 0.029467, 0.052081, 0.11195, 0.27311, 0.70489, 1.8578", \
-                        "0.021084, 0.029550, 0.052099, 0.11190, 0.27318, 0.70488, 1.8576", \
-                        "0.023383, 0.031197, 0.052771, 0.11206, 0.27312, 0.70464, 1.8579", \
-                        "0.029729, 0.036521, 0.055676, 0.11283, 0.27341, 0.70496, 1.8576", \
-                        "0.040562, 0.047404, 0.063547, 0.11496, 0.27370, 0.70516, 1.8580", \
-                        "0.050345, 0.057879, 0.073428, 0.11927, 0.27391, 0.70558, 1.8586");
+                    values ("0.026374, 0.035580, 0.059632, 0.12447, 0.29978, 0.76918, 2.0227", \
+                        "0.026403, 0.035594, 0.059677, 0.12461, 0.29976, 0.76897, 2.0224", \
+                        "0.026528, 0.035682, 0.059699, 0.12449, 0.29997, 0.76909, 2.0228", \
+                        "0.028422, 0.037081, 0.060361, 0.12461, 0.29994, 0.76917, 2.0227", \
+                        "0.033898, 0.041458, 0.062672, 0.12532, 0.30017, 0.76911, 2.0228", \
+                        "0.043790, 0.050702, 0.068817, 0.12684, 0.30030, 0.76955, 2.0224", \
+                        "0.053281, 0.060701, 0.077411, 0.13006, 0.30069, 0.76962, 2.0232");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022724, 0.026797, 0.035905, 0.055832, 0.10402, 0.23726, 0.61127", \
-                        "0.022721, 0.026792, 0.035910, 0.055847, 0.10404, 0.23732, 0.61126", \
-                        "0.022702, 0.026797, 0.035919, 0.055846, 0.10404, 0.23732, 0.61125", \
-                        "0.022700, 0.026802, 0.035915, 0.055859, 0.10407, 0.23732, 0.61115", \
-                        "0.022733, 0.026801, 0.035929, 0.055845, 0.10407, 0.23731, 0.61121", \
-                        "0.022843, 0.026947, 0.036126, 0.056134, 0.10448, 0.23773, 0.61134", \
-                        "0.022833, 0.026931, 0.036076, 0.056045, 0.10426, 0.23776, 0.61217");
+                    values ("0.026067, 0.030320, 0.040194, 0.062743, 0.11923, 0.27558, 0.71069", \
+                        "0.026079, 0.030327, 0.040174, 0.062750, 0.11925, 0.27580, 0.71048", \
+                        "0.026069, 0.030312, 0.040169, 0.062746, 0.11928, 0.27582, 0.71042", \
+                        "0.026050, 0.030321, 0.040163, 0.062755, 0.11929, 0.27570, 0.71048", \
+                        "0.025994, 0.030257, 0.040125, 0.062735, 0.11928, 0.27558, 0.71041", \
+                        "0.026218, 0.030491, 0.040407, 0.063068, 0.11979, 0.27629, 0.71047", \
+                        "0.026209, 0.030452, 0.040367, 0.063007, 0.11960, 0.27626, 0.71114");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029626, 0.031349, 0.035834, 0.047454, 0.077848, 0.15868, 0.37430", \
-                        "0.029701, 0.031407, 0.035873, 0.047489, 0.077914, 0.15875, 0.37439", \
-                        "0.030237, 0.031899, 0.036318, 0.047921, 0.078401, 0.15931, 0.37496", \
-                        "0.032275, 0.033866, 0.038193, 0.049727, 0.080232, 0.16119, 0.37689", \
-                        "0.037293, 0.038818, 0.043019, 0.054392, 0.084826, 0.16583, 0.38159", \
-                        "0.048570, 0.050001, 0.054025, 0.065161, 0.095358, 0.17624, 0.39204", \
-                        "0.072801, 0.074117, 0.077963, 0.088802, 0.11856, 0.19905, 0.41471");
+                    values ("0.026372, 0.028093, 0.032566, 0.044118, 0.074461, 0.15527, 0.37088", \
+                        "0.026414, 0.028120, 0.032583, 0.044153, 0.074519, 0.15534, 0.37095", \
+                        "0.026950, 0.028615, 0.033034, 0.044624, 0.075058, 0.15592, 0.37156", \
+                        "0.028864, 0.030473, 0.034811, 0.046349, 0.076820, 0.15776, 0.37343", \
+                        "0.033531, 0.035067, 0.039282, 0.050683, 0.081111, 0.16210, 0.37783", \
+                        "0.043928, 0.045382, 0.049438, 0.060609, 0.090830, 0.17173, 0.38751", \
+                        "0.065623, 0.066983, 0.070889, 0.081781, 0.11161, 0.19219, 0.40787");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047999, 0.046397, 0.042252, 0.031157, 0.0011501, -0.079526, -0.29517", \
-                        "0.046906, 0.045301, 0.041142, 0.030055, 0.000015303, -0.080643, -0.29630", \
-                        "0.046038, 0.044429, 0.040265, 0.029160, -0.00088226, -0.081578, -0.29711", \
-                        "0.045624, 0.044017, 0.039851, 0.028738, -0.0013068, -0.081956, -0.29754", \
-                        "0.046729, 0.045119, 0.040954, 0.029829, -0.00020576, -0.080847, -0.29639", \
-                        "0.049242, 0.047623, 0.043448, 0.032332, 0.0022824, -0.078367, -0.29391", \
-                        "0.054123, 0.052509, 0.048318, 0.037182, 0.0071422, -0.073487, -0.28903");
+                    values ("0.044202, 0.042610, 0.038470, 0.027374, -0.0026763, -0.083344, -0.29892", \
+                        "0.043206, 0.041619, 0.037467, 0.026365, -0.0036894, -0.084355, -0.29992", \
+                        "0.042333, 0.040742, 0.036591, 0.025474, -0.0045881, -0.085251, -0.30082", \
+                        "0.041936, 0.040344, 0.036189, 0.025068, -0.0049962, -0.085655, -0.30123", \
+                        "0.042860, 0.041270, 0.037107, 0.025978, -0.0040812, -0.084734, -0.30030", \
+                        "0.044942, 0.043340, 0.039176, 0.028032, -0.0020271, -0.082680, -0.29822", \
+                        "0.049105, 0.047512, 0.043344, 0.032186, 0.0021319, -0.078511, -0.29406");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041023, 0.047951, 0.065558, 0.10949, 0.22360, 0.52629, 1.3340", \
-                        "0.046335, 0.053206, 0.070720, 0.11466, 0.22887, 0.53168, 1.3394", \
-                        "0.058522, 0.065251, 0.082553, 0.12646, 0.24086, 0.54387, 1.3517", \
-                        "0.080904, 0.087749, 0.10495, 0.14860, 0.26302, 0.56624, 1.3742", \
-                        "0.11886, 0.12672, 0.14446, 0.18786, 0.30202, 0.60523, 1.4136", \
-                        "0.18731, 0.19737, 0.21766, 0.26085, 0.37405, 0.67701, 1.4852", \
-                        "0.32308, 0.33459, 0.35791, 0.40186, 0.51327, 0.81481, 1.6225");
+                    values ("0.047953, 0.055629, 0.074640, 0.12157, 0.24390, 0.56886, 1.4359", \
+                        "0.053222, 0.060849, 0.079820, 0.12682, 0.24923, 0.57421, 1.4413", \
+                        "0.065363, 0.072857, 0.091656, 0.13873, 0.26139, 0.58652, 1.4537", \
+                        "0.088195, 0.095724, 0.11442, 0.16129, 0.28415, 0.60948, 1.4767", \
+                        "0.12771, 0.13578, 0.15466, 0.20130, 0.32395, 0.64951, 1.5170", \
+                        "0.19856, 0.20831, 0.22854, 0.27459, 0.39637, 0.72170, 1.5894", \
+                        "0.33157, 0.34270, 0.36551, 0.41162, 0.53182, 0.85594, 1.7233");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18531, 0.19127, 0.20397, 0.22873, 0.27755, 0.38771, 0.67235", \
-                        "0.18774, 0.19371, 0.20638, 0.23113, 0.27995, 0.39012, 0.67478", \
-                        "0.19878, 0.20472, 0.21739, 0.24211, 0.29092, 0.40110, 0.68575", \
-                        "0.22901, 0.23495, 0.24760, 0.27233, 0.32114, 0.43133, 0.71580", \
-                        "0.28970, 0.29563, 0.30830, 0.33300, 0.38181, 0.49202, 0.77661", \
-                        "0.38632, 0.39227, 0.40495, 0.42976, 0.47876, 0.58932, 0.87400", \
-                        "0.54154, 0.54749, 0.56015, 0.58492, 0.63384, 0.74425, 1.0295");
+                    values ("0.19263, 0.19869, 0.21186, 0.23819, 0.29152, 0.41447, 0.73394", \
+                        "0.19488, 0.20094, 0.21410, 0.24041, 0.29373, 0.41668, 0.73625", \
+                        "0.20546, 0.21151, 0.22465, 0.25093, 0.30425, 0.42717, 0.74660", \
+                        "0.23522, 0.24127, 0.25443, 0.28069, 0.33399, 0.45693, 0.77639", \
+                        "0.29374, 0.29977, 0.31288, 0.33913, 0.39242, 0.51541, 0.83500", \
+                        "0.38604, 0.39209, 0.40528, 0.43165, 0.48521, 0.60861, 0.92828", \
+                        "0.53480, 0.54087, 0.55406, 0.58037, 0.63384, 0.75715, 1.0773");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020868, 0.029440, 0.052067, 0.11195, 0.27316, 0.70464, 1.8576", \
-                        "0.020863, 0.029467, 0.052081, 0.11195, 0.27311, 0.70489, 1.8578", \
-                        "0.021084, 0.029550, 0.052099, 0.11190, 0.27318, 0.70488, 1.8576", \
-                        "0.023383, 0.031197, 0.052771, 0.11206, 0.27312, 0.70464, 1.8579", \
-                        "0.029729, 0.036521, 0.055676, 0.11283, 0.27341, 0.70496, 1.8576", \
-                        "0.040562, 0.047404, 0.063547, 0.11496, 0.27370, 0.70516, 1.8580", \
-                        "0.050345, 0.057879, 0.073428, 0.11927, 0.27391, 0.70558, 1.8586");
+                    values ("0.026374, 0.035580, 0.059632, 0.12447, 0.29978, 0.76918, 2.0227", \
+                        "0.026403, 0.035594, 0.059677, 0.12461, 0.29976, 0.76897, 2.0224", \
+                        "0.026528, 0.035682, 0.059699, 0.12449, 0.29997, 0.76909, 2.0228", \
+                        "0.028422, 0.037081, 0.060361, 0.12461, 0.29994, 0.76917, 2.0227", \
+                        "0.033898, 0.041458, 0.062672, 0.12532, 0.30017, 0.76911, 2.0228", \
+                        "0.043790, 0.050702, 0.068817, 0.12684, 0.30030, 0.76955, 2.0224", \
+                        "0.053281, 0.060701, 0.077411, 0.13006, 0.30069, 0.76962, 2.0232");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022724, 0.026797, 0.035905, 0.055832, 0.10402, 0.23726, 0.61127", \
-                        "0.022721, 0.026792, 0.035910, 0.055847, 0.10404, 0.23732, 0.61126", \
-                        "0.022702, 0.026797, 0.035919, 0.055846, 0.10404, 0.23732, 0.61125", \
-                        "0.022700, 0.026802, 0.035915, 0.055859, 0.10407, 0.23732, 0.61115", \
-                        "0.022733, 0.026801, 0.035929, 0.055845, 0.10407, 0.23731, 0.61121", \
-                        "0.022843, 0.026947, 0.036126, 0.056134, 0.10448, 0.23773, 0.61134", \
-                        "0.022833, 0.026931, 0.036076, 0.056045, 0.10426, 0.23776, 0.61217");
+                    values ("0.026067, 0.030320, 0.040194, 0.062743, 0.11923, 0.27558, 0.71069", \
+                        "0.026079, 0.030327, 0.040174, 0.062750, 0.11925, 0.27580, 0.71048", \
+                        "0.026069, 0.030312, 0.040169, 0.062746, 0.11928, 0.27582, 0.71042", \
+                        "0.026050, 0.030321, 0.040163, 0.062755, 0.11929, 0.27570, 0.71048", \
+                        "0.025994, 0.030257, 0.040125, 0.062735, 0.11928, 0.27558, 0.71041", \
+                        "0.026218, 0.030491, 0.040407, 0.063068, 0.11979, 0.27629, 0.71047", \
+                        "0.026209, 0.030452, 0.040367, 0.063007, 0.11960, 0.27626, 0.71114");
                 }
             }
         }

@@ -58,7 +58,7 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v80") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.036977;
+            value : 0.036976;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048536;
-            rise_capacitance : 0.0048537;
-            fall_capacitance : 0.0048535;
+            capacitance : 0.0048972;
+            rise_capacitance : 0.0048969;
+            fall_capacitance : 0.0048975;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14605;
+            max_capacitance : 0.13124;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037149, 0.044046, 0.061541, 0.10535, 0.21934, 0.52206, 1.3297", \
-                        "0.041811, 0.048631, 0.066038, 0.10989, 0.22404, 0.52685, 1.3346", \
-                        "0.051279, 0.057951, 0.075181, 0.11903, 0.23340, 0.53635, 1.3442", \
-                        "0.065557, 0.072352, 0.089559, 0.13328, 0.24769, 0.55086, 1.3589", \
-                        "0.085647, 0.093239, 0.11081, 0.15429, 0.26854, 0.57184, 1.3800", \
-                        "0.11231, 0.12208, 0.14203, 0.18527, 0.29871, 0.60183, 1.4101", \
-                        "0.14980, 0.16130, 0.18456, 0.22855, 0.34029, 0.64211, 1.4501");
+                    values ("0.044153, 0.051817, 0.070710, 0.11752, 0.23978, 0.56466, 1.4317", \
+                        "0.048758, 0.056342, 0.075212, 0.12213, 0.24453, 0.56946, 1.4365", \
+                        "0.058166, 0.065621, 0.084353, 0.13140, 0.25398, 0.57909, 1.4462", \
+                        "0.072801, 0.080330, 0.099082, 0.14610, 0.26882, 0.59424, 1.4615", \
+                        "0.094279, 0.10221, 0.12108, 0.16780, 0.29063, 0.61615, 1.4837", \
+                        "0.12377, 0.13340, 0.15353, 0.19973, 0.32175, 0.64732, 1.5149", \
+                        "0.16373, 0.17496, 0.19758, 0.24362, 0.36403, 0.68842, 1.5559");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16901, 0.17497, 0.18767, 0.21243, 0.26124, 0.37142, 0.65606", \
-                        "0.17059, 0.17657, 0.18924, 0.21398, 0.26279, 0.37292, 0.65762", \
-                        "0.18046, 0.18639, 0.19905, 0.22378, 0.27256, 0.38276, 0.66730", \
-                        "0.20621, 0.21216, 0.22480, 0.24951, 0.29832, 0.40850, 0.69316", \
-                        "0.24978, 0.25572, 0.26838, 0.29311, 0.34191, 0.45210, 0.73662", \
-                        "0.31721, 0.32319, 0.33590, 0.36071, 0.40974, 0.52045, 0.80545", \
-                        "0.43848, 0.44448, 0.45724, 0.48219, 0.53142, 0.64218, 0.92764");
+                    values ("0.17761, 0.18370, 0.19688, 0.22322, 0.27652, 0.39949, 0.71908", \
+                        "0.17890, 0.18496, 0.19813, 0.22444, 0.27774, 0.40071, 0.72028", \
+                        "0.18824, 0.19426, 0.20740, 0.23368, 0.28700, 0.40994, 0.72958", \
+                        "0.21328, 0.21932, 0.23244, 0.25870, 0.31199, 0.43495, 0.75440", \
+                        "0.25523, 0.26125, 0.27437, 0.30060, 0.35388, 0.47685, 0.79635", \
+                        "0.32027, 0.32633, 0.33953, 0.36593, 0.41955, 0.54320, 0.86306", \
+                        "0.43952, 0.44562, 0.45894, 0.48554, 0.53943, 0.66310, 0.98361");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020429, 0.029083, 0.051739, 0.11185, 0.27323, 0.70484, 1.8577", \
-                        "0.020444, 0.029096, 0.051738, 0.11184, 0.27323, 0.70487, 1.8578", \
-                        "0.020867, 0.029292, 0.051816, 0.11183, 0.27310, 0.70485, 1.8577", \
-                        "0.022807, 0.030761, 0.052576, 0.11207, 0.27325, 0.70490, 1.8580", \
-                        "0.028380, 0.035309, 0.054955, 0.11275, 0.27340, 0.70495, 1.8581", \
-                        "0.038752, 0.045585, 0.062175, 0.11457, 0.27373, 0.70518, 1.8577", \
-                        "0.050280, 0.057896, 0.073022, 0.11892, 0.27386, 0.70511, 1.8582");
+                    values ("0.026008, 0.035243, 0.059377, 0.12445, 0.29988, 0.76899, 2.0226", \
+                        "0.025999, 0.035252, 0.059410, 0.12447, 0.29996, 0.76905, 2.0226", \
+                        "0.026349, 0.035438, 0.059407, 0.12440, 0.29966, 0.76901, 2.0227", \
+                        "0.028052, 0.036817, 0.060352, 0.12476, 0.29989, 0.76911, 2.0228", \
+                        "0.032859, 0.040492, 0.062174, 0.12532, 0.30016, 0.76921, 2.0227", \
+                        "0.042791, 0.049605, 0.068061, 0.12667, 0.30053, 0.76968, 2.0225", \
+                        "0.053472, 0.060577, 0.077170, 0.12983, 0.30071, 0.77005, 2.0228");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022706, 0.026778, 0.035892, 0.055841, 0.10403, 0.23731, 0.61128", \
-                        "0.022706, 0.026776, 0.035888, 0.055839, 0.10406, 0.23726, 0.61126", \
-                        "0.022708, 0.026781, 0.035920, 0.055837, 0.10405, 0.23731, 0.61121", \
-                        "0.022702, 0.026776, 0.035920, 0.055867, 0.10405, 0.23731, 0.61124", \
-                        "0.022792, 0.026883, 0.036011, 0.055911, 0.10409, 0.23729, 0.61116", \
-                        "0.022828, 0.026968, 0.036128, 0.056172, 0.10457, 0.23807, 0.61154", \
-                        "0.023072, 0.027198, 0.036419, 0.056495, 0.10486, 0.23825, 0.61246");
+                    values ("0.026077, 0.030315, 0.040170, 0.062741, 0.11928, 0.27550, 0.70988", \
+                        "0.026063, 0.030318, 0.040174, 0.062727, 0.11926, 0.27558, 0.71013", \
+                        "0.026050, 0.030325, 0.040188, 0.062742, 0.11925, 0.27570, 0.70987", \
+                        "0.026040, 0.030292, 0.040159, 0.062749, 0.11929, 0.27553, 0.71048", \
+                        "0.026087, 0.030361, 0.040191, 0.062725, 0.11922, 0.27555, 0.71042", \
+                        "0.026251, 0.030557, 0.040476, 0.063182, 0.11994, 0.27647, 0.71076", \
+                        "0.026588, 0.030923, 0.040904, 0.063664, 0.12034, 0.27699, 0.71220");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029128, 0.030861, 0.035363, 0.046944, 0.077291, 0.15813, 0.37374", \
-                        "0.029172, 0.030880, 0.035351, 0.046961, 0.077381, 0.15819, 0.37384", \
-                        "0.029621, 0.031286, 0.035711, 0.047319, 0.077796, 0.15869, 0.37434", \
-                        "0.031447, 0.033055, 0.037401, 0.048934, 0.079443, 0.16041, 0.37608", \
-                        "0.036199, 0.037742, 0.041944, 0.053369, 0.083815, 0.16481, 0.38057", \
-                        "0.047128, 0.048588, 0.052627, 0.063802, 0.094060, 0.17497, 0.39079", \
-                        "0.071131, 0.072457, 0.076311, 0.087189, 0.11702, 0.19761, 0.41336");
+                    values ("0.025883, 0.027610, 0.032080, 0.043607, 0.073927, 0.15472, 0.37033", \
+                        "0.025901, 0.027608, 0.032069, 0.043630, 0.073984, 0.15480, 0.37041", \
+                        "0.026377, 0.028048, 0.032475, 0.044063, 0.074489, 0.15535, 0.37098", \
+                        "0.028102, 0.029723, 0.034075, 0.045620, 0.076096, 0.15702, 0.37269", \
+                        "0.032543, 0.034094, 0.038330, 0.049756, 0.080200, 0.16118, 0.37690", \
+                        "0.042767, 0.044234, 0.048307, 0.059508, 0.089777, 0.17071, 0.38651", \
+                        "0.065155, 0.066519, 0.070427, 0.081327, 0.11120, 0.19188, 0.40760");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050750, 0.049149, 0.045012, 0.033911, 0.0038673, -0.076742, -0.29236", \
-                        "0.049451, 0.047848, 0.043686, 0.032588, 0.0025652, -0.078102, -0.29375", \
-                        "0.048560, 0.046945, 0.042783, 0.031681, 0.0016266, -0.079021, -0.29456", \
-                        "0.048636, 0.047029, 0.042867, 0.031749, 0.0016973, -0.078960, -0.29451", \
-                        "0.049935, 0.048315, 0.044142, 0.033022, 0.0029776, -0.077664, -0.29324", \
-                        "0.052862, 0.051259, 0.047079, 0.035950, 0.0058936, -0.074747, -0.29026", \
-                        "0.060264, 0.058661, 0.054480, 0.043323, 0.013274, -0.067356, -0.28289");
+                    values ("0.047047, 0.045462, 0.041325, 0.030235, 0.00017829, -0.080491, -0.29607", \
+                        "0.045836, 0.044248, 0.040106, 0.029001, -0.0010606, -0.081724, -0.29730", \
+                        "0.044911, 0.043316, 0.039161, 0.028042, -0.0020209, -0.082684, -0.29825", \
+                        "0.044964, 0.043371, 0.039218, 0.028087, -0.0019843, -0.082642, -0.29821", \
+                        "0.046028, 0.044428, 0.040267, 0.029132, -0.00093428, -0.081578, -0.29713", \
+                        "0.048619, 0.047024, 0.042856, 0.031707, 0.0016415, -0.078998, -0.29452", \
+                        "0.055640, 0.054047, 0.049872, 0.038722, 0.0086708, -0.071966, -0.28750");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_027C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037149, 0.044046, 0.061541, 0.10535, 0.21934, 0.52206, 1.3297", \
-                        "0.041811, 0.048631, 0.066038, 0.10989, 0.22404, 0.52685, 1.3346", \
-                        "0.051279, 0.057951, 0.075181, 0.11903, 0.23340, 0.53635, 1.3442", \
-                        "0.065557, 0.072352, 0.089559, 0.13328, 0.24769, 0.55086, 1.3589", \
-                        "0.085647, 0.093239, 0.11081, 0.15429, 0.26854, 0.57184, 1.3800", \
-                        "0.11231, 0.12208, 0.14203, 0.18527, 0.29871, 0.60183, 1.4101", \
-                        "0.14980, 0.16130, 0.18456, 0.22855, 0.34029, 0.64211, 1.4501");
+                    values ("0.044153, 0.051817, 0.070710, 0.11752, 0.23978, 0.56466, 1.4317", \
+                        "0.048758, 0.056342, 0.075212, 0.12213, 0.24453, 0.56946, 1.4365", \
+                        "0.058166, 0.065621, 0.084353, 0.13140, 0.25398, 0.57909, 1.4462", \
+                        "0.072801, 0.080330, 0.099082, 0.14610, 0.26882, 0.59424, 1.4615", \
+                        "0.094279, 0.10221, 0.12108, 0.16780, 0.29063, 0.61615, 1.4837", \
+                        "0.12377, 0.13340, 0.15353, 0.19973, 0.32175, 0.64732, 1.5149", \
+                        "0.16373, 0.17496, 0.19758, 0.24362, 0.36403, 0.68842, 1.5559");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.16901, 0.17497, 0.18767, 0.21243, 0.26124, 0.37142, 0.65606", \
-                        "0.17059, 0.17657, 0.18924, 0.21398, 0.26279, 0.37292, 0.65762", \
-                        "0.18046, 0.18639, 0.19905, 0.22378, 0.27256, 0.38276, 0.66730", \
-                        "0.20621, 0.21216, 0.22480, 0.24951, 0.29832, 0.40850, 0.69316", \
-                        "0.24978, 0.25572, 0.26838, 0.29311, 0.34191, 0.45210, 0.73662", \
-                        "0.31721, 0.32319, 0.33590, 0.36071, 0.40974, 0.52045, 0.80545", \
-                        "0.43848, 0.44448, 0.45724, 0.48219, 0.53142, 0.64218, 0.92764");
+                    values ("0.17761, 0.18370, 0.19688, 0.22322, 0.27652, 0.39949, 0.71908", \
+                        "0.17890, 0.18496, 0.19813, 0.22444, 0.27774, 0.40071, 0.72028", \
+                        "0.18824, 0.19426, 0.20740, 0.23368, 0.28700, 0.40994, 0.72958", \
+                        "0.21328, 0.21932, 0.23244, 0.25870, 0.31199, 0.43495, 0.75440", \
+                        "0.25523, 0.26125, 0.27437, 0.30060, 0.35388, 0.47685, 0.79635", \
+                        "0.32027, 0.32633, 0.33953, 0.36593, 0.41955, 0.54320, 0.86306", \
+                        "0.43952, 0.44562, 0.45894, 0.48554, 0.53943, 0.66310, 0.98361");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020429, 0.029083, 0.051739, 0.11185, 0.27323, 0.70484, 1.8577", \
-                        "0.020444, 0.029096, 0.051738, 0.11184, 0.27323, 0.70487, 1.8578", \
-                        "0.020867, 0.029292, 0.051816, 0.11183, 0.27310, 0.70485, 1.8577", \
-                        "0.022807, 0.030761, 0.052576, 0.11207, 0.27325, 0.70490, 1.8580", \
-                        "0.028380, 0.035309, 0.054955, 0.11275, 0.27340, 0.70495, 1.8581", \
-                        "0.038752, 0.045585, 0.062175, 0.11457, 0.27373, 0.70518, 1.8577", \
-                        "0.050280, 0.057896, 0.073022, 0.11892, 0.27386, 0.70511, 1.8582");
+                    values ("0.026008, 0.035243, 0.059377, 0.12445, 0.29988, 0.76899, 2.0226", \
+                        "0.025999, 0.035252, 0.059410, 0.12447, 0.29996, 0.76905, 2.0226", \
+                        "0.026349, 0.035438, 0.059407, 0.12440, 0.29966, 0.76901, 2.0227", \
+                        "0.028052, 0.036817, 0.060352, 0.12476, 0.29989, 0.76911, 2.0228", \
+                        "0.032859, 0.040492, 0.062174, 0.12532, 0.30016, 0.76921, 2.0227", \
+                        "0.042791, 0.049605, 0.068061, 0.12667, 0.30053, 0.76968, 2.0225", \
+                        "0.053472, 0.060577, 0.077170, 0.12983, 0.30071, 0.77005, 2.0228");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022706, 0.026778, 0.035892, 0.055841, 0.10403, 0.23731, 0.61128", \
-                        "0.022706, 0.026776, 0.035888, 0.055839, 0.10406, 0.23726, 0.61126", \
-                        "0.022708, 0.026781, 0.035920, 0.055837, 0.10405, 0.23731, 0.61121", \
-                        "0.022702, 0.026776, 0.035920, 0.055867, 0.10405, 0.23731, 0.61124", \
-                        "0.022792, 0.026883, 0.036011, 0.055911, 0.10409, 0.23729, 0.61116", \
-                        "0.022828, 0.026968, 0.036128, 0.056172, 0.10457, 0.23807, 0.61154", \
-                        "0.023072, 0.027198, 0.036419, 0.056495, 0.10486, 0.23825, 0.61246");
+                    values ("0.026077, 0.030315, 0.040170, 0.062741, 0.11928, 0.27550, 0.70988", \
+                        "0.026063, 0.030318, 0.040174, 0.062727, 0.11926, 0.27558, 0.71013", \
+                        "0.026050, 0.030325, 0.040188, 0.062742, 0.11925, 0.27570, 0.70987", \
+                        "0.026040, 0.030292, 0.040159, 0.062749, 0.11929, 0.27553, 0.71048", \
+                        "0.026087, 0.030361, 0.040191, 0.062725, 0.11922, 0.27555, 0.71042", \
+                        "0.026251, 0.030557, 0.040476, 0.063182, 0.11994, 0.27647, 0.71076", \
+                        "0.026588, 0.030923, 0.040904, 0.063664, 0.12034, 0.27699, 0.71220");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047756;
-            rise_capacitance : 0.0047731;
-            fall_capacitance : 0.0047781;
+            capacitance : 0.0048105;
+            rise_capacitance : 0.0048116;
+            fall_capacitance : 0.0048094;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14603;
+            max_capacitance : 0.13193;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12560, 0.13666, 0.16114, 0.20859, 0.32305, 0.62979, 1.4494", \
-                        "0.13262, 0.14376, 0.16820, 0.21567, 0.33018, 0.63686, 1.4565", \
-                        "0.14992, 0.16099, 0.18541, 0.23289, 0.34740, 0.65408, 1.4737", \
-                        "0.19272, 0.20381, 0.22821, 0.27554, 0.38991, 0.69651, 1.5162", \
-                        "0.30013, 0.31106, 0.33504, 0.38189, 0.49576, 0.80217, 1.6217", \
-                        "0.56104, 0.57127, 0.59377, 0.63876, 0.75102, 1.0558, 1.8747", \
-                        "1.1304, 1.1410, 1.1641, 1.2091, 1.3195, 1.6213, 2.4378");
+                    values ("0.13557, 0.14636, 0.17020, 0.21867, 0.34070, 0.66742, 1.5403", \
+                        "0.14296, 0.15379, 0.17757, 0.22602, 0.34807, 0.67478, 1.5477", \
+                        "0.16047, 0.17120, 0.19500, 0.24344, 0.36546, 0.69222, 1.5651", \
+                        "0.20291, 0.21363, 0.23739, 0.28571, 0.40765, 0.73441, 1.6074", \
+                        "0.30816, 0.31874, 0.34215, 0.39004, 0.51155, 0.83813, 1.7112", \
+                        "0.56320, 0.57322, 0.59529, 0.64175, 0.76169, 1.0868, 1.9592", \
+                        "1.1206, 1.1309, 1.1537, 1.2000, 1.3176, 1.6396, 2.5096");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.43571, 0.44184, 0.45505, 0.48180, 0.53624, 0.66136, 0.98671", \
-                        "0.43979, 0.44592, 0.45915, 0.48593, 0.54041, 0.66546, 0.99075", \
-                        "0.45121, 0.45730, 0.47057, 0.49729, 0.55179, 0.67689, 1.0022", \
-                        "0.48230, 0.48838, 0.50159, 0.52833, 0.58279, 0.70784, 1.0331", \
-                        "0.56144, 0.56753, 0.58074, 0.60752, 0.66197, 0.78696, 1.1123", \
-                        "0.74996, 0.75609, 0.76933, 0.79613, 0.85053, 0.97556, 1.3008", \
-                        "1.1036, 1.1097, 1.1230, 1.1499, 1.2044, 1.3296, 1.6550");
+                    values ("0.42122, 0.42742, 0.44108, 0.46941, 0.52833, 0.66602, 1.0258", \
+                        "0.42533, 0.43154, 0.44521, 0.47357, 0.53250, 0.67019, 1.0299", \
+                        "0.43676, 0.44296, 0.45665, 0.48497, 0.54393, 0.68166, 1.0414", \
+                        "0.46783, 0.47398, 0.48766, 0.51600, 0.57488, 0.71261, 1.0723", \
+                        "0.54654, 0.55271, 0.56639, 0.59470, 0.65356, 0.79116, 1.1509", \
+                        "0.73256, 0.73874, 0.75243, 0.78080, 0.83966, 0.97730, 1.3368", \
+                        "1.0688, 1.0750, 1.0887, 1.1170, 1.1761, 1.3139, 1.6736");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048061, 0.057359, 0.076112, 0.12267, 0.27468, 0.70549, 1.8583", \
-                        "0.048109, 0.057337, 0.076037, 0.12267, 0.27444, 0.70551, 1.8583", \
-                        "0.048036, 0.057358, 0.076061, 0.12258, 0.27451, 0.70548, 1.8584", \
-                        "0.048099, 0.057228, 0.076028, 0.12275, 0.27450, 0.70547, 1.8583", \
-                        "0.047403, 0.056478, 0.075337, 0.12250, 0.27448, 0.70538, 1.8583", \
-                        "0.045702, 0.054353, 0.072900, 0.12152, 0.27450, 0.70523, 1.8584", \
-                        "0.051087, 0.059567, 0.077447, 0.12410, 0.27485, 0.70563, 1.8582");
+                    values ("0.052065, 0.060781, 0.079576, 0.13216, 0.29956, 0.76581, 2.0122", \
+                        "0.052061, 0.060738, 0.079529, 0.13211, 0.29954, 0.76575, 2.0122", \
+                        "0.051925, 0.060769, 0.079523, 0.13201, 0.29952, 0.76580, 2.0125", \
+                        "0.051897, 0.060581, 0.079422, 0.13212, 0.29962, 0.76563, 2.0123", \
+                        "0.050962, 0.059678, 0.078722, 0.13199, 0.29945, 0.76587, 2.0120", \
+                        "0.049504, 0.057643, 0.076890, 0.13148, 0.29952, 0.76553, 2.0121", \
+                        "0.055405, 0.063637, 0.082090, 0.13406, 0.29979, 0.76575, 2.0126");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025324, 0.029601, 0.039628, 0.062325, 0.11844, 0.27478, 0.71181", \
-                        "0.025316, 0.029613, 0.039620, 0.062340, 0.11848, 0.27478, 0.71161", \
-                        "0.025269, 0.029615, 0.039625, 0.062341, 0.11848, 0.27479, 0.71168", \
-                        "0.025282, 0.029642, 0.039628, 0.062357, 0.11842, 0.27477, 0.71171", \
-                        "0.025294, 0.029636, 0.039615, 0.062350, 0.11843, 0.27476, 0.71163", \
-                        "0.025299, 0.029637, 0.039655, 0.062362, 0.11844, 0.27485, 0.71182", \
-                        "0.025649, 0.029982, 0.039951, 0.062635, 0.11871, 0.27491, 0.71171");
+                    values ("0.028384, 0.032949, 0.043802, 0.069512, 0.13448, 0.31497, 0.81554", \
+                        "0.028396, 0.032949, 0.043799, 0.069497, 0.13455, 0.31498, 0.81513", \
+                        "0.028413, 0.032951, 0.043796, 0.069509, 0.13456, 0.31497, 0.81517", \
+                        "0.028401, 0.032958, 0.043852, 0.069522, 0.13459, 0.31497, 0.81532", \
+                        "0.028407, 0.032959, 0.043808, 0.069522, 0.13457, 0.31497, 0.81547", \
+                        "0.028410, 0.032967, 0.043837, 0.069530, 0.13456, 0.31503, 0.81515", \
+                        "0.028647, 0.033193, 0.044071, 0.069731, 0.13480, 0.31519, 0.81504");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042894, 0.044156, 0.047961, 0.058889, 0.088961, 0.16972, 0.38535", \
-                        "0.042832, 0.044105, 0.047899, 0.058824, 0.088894, 0.16966, 0.38525", \
-                        "0.042984, 0.044241, 0.048033, 0.058969, 0.089027, 0.16979, 0.38542", \
-                        "0.044152, 0.045408, 0.049206, 0.060113, 0.090135, 0.17089, 0.38654", \
-                        "0.049095, 0.050349, 0.054141, 0.064994, 0.094887, 0.17558, 0.39123", \
-                        "0.064412, 0.065678, 0.069408, 0.080013, 0.10948, 0.18970, 0.40516", \
-                        "0.096325, 0.097544, 0.10117, 0.11153, 0.14046, 0.21986, 0.43468");
+                    values ("0.038696, 0.040009, 0.043868, 0.054857, 0.084932, 0.16568, 0.38129", \
+                        "0.038658, 0.039974, 0.043831, 0.054815, 0.084893, 0.16564, 0.38125", \
+                        "0.038816, 0.040116, 0.043974, 0.054957, 0.085029, 0.16578, 0.38140", \
+                        "0.039845, 0.041157, 0.045017, 0.055971, 0.086009, 0.16678, 0.38240", \
+                        "0.044134, 0.045456, 0.049303, 0.060200, 0.090132, 0.17084, 0.38650", \
+                        "0.057595, 0.058904, 0.062671, 0.073327, 0.10285, 0.18320, 0.39869", \
+                        "0.086102, 0.087337, 0.091002, 0.10137, 0.13030, 0.20979, 0.42471");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.058605, 0.056828, 0.052349, 0.040958, 0.010806, -0.069833, -0.28541", \
-                        "0.058185, 0.056402, 0.051925, 0.040547, 0.010409, -0.070243, -0.28581", \
-                        "0.057534, 0.055753, 0.051289, 0.039867, 0.0097483, -0.070910, -0.28648", \
-                        "0.056820, 0.055035, 0.050555, 0.039144, 0.0090078, -0.071655, -0.28722", \
-                        "0.056195, 0.054407, 0.049919, 0.038518, 0.0083781, -0.072262, -0.28783", \
-                        "0.057620, 0.055841, 0.051371, 0.039983, 0.0098306, -0.070801, -0.28635", \
-                        "0.065218, 0.063427, 0.058939, 0.047513, 0.017370, -0.063210, -0.27872");
+                    values ("0.052225, 0.050489, 0.046067, 0.034709, 0.0045727, -0.076090, -0.29167", \
+                        "0.051839, 0.050089, 0.045681, 0.034327, 0.0041946, -0.076472, -0.29206", \
+                        "0.051249, 0.049505, 0.045093, 0.033728, 0.0036063, -0.077059, -0.29265", \
+                        "0.050589, 0.048831, 0.044425, 0.033064, 0.0029281, -0.077734, -0.29331", \
+                        "0.049997, 0.048244, 0.043835, 0.032475, 0.0023442, -0.078318, -0.29389", \
+                        "0.051638, 0.049890, 0.045484, 0.034139, 0.0039899, -0.076669, -0.29223", \
+                        "0.058228, 0.056483, 0.052043, 0.040672, 0.010543, -0.070078, -0.28561");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12560, 0.13666, 0.16114, 0.20859, 0.32305, 0.62979, 1.4494", \
-                        "0.13262, 0.14376, 0.16820, 0.21567, 0.33018, 0.63686, 1.4565", \
-                        "0.14992, 0.16099, 0.18541, 0.23289, 0.34740, 0.65408, 1.4737", \
-                        "0.19272, 0.20381, 0.22821, 0.27554, 0.38991, 0.69651, 1.5162", \
-                        "0.30013, 0.31106, 0.33504, 0.38189, 0.49576, 0.80217, 1.6217", \
-                        "0.56104, 0.57127, 0.59377, 0.63876, 0.75102, 1.0558, 1.8747", \
-                        "1.1304, 1.1410, 1.1641, 1.2091, 1.3195, 1.6213, 2.4378");
+                    values ("0.13557, 0.14636, 0.17020, 0.21867, 0.34070, 0.66742, 1.5403", \
+                        "0.14296, 0.15379, 0.17757, 0.22602, 0.34807, 0.67478, 1.5477", \
+                        "0.16047, 0.17120, 0.19500, 0.24344, 0.36546, 0.69222, 1.5651", \
+                        "0.20291, 0.21363, 0.23739, 0.28571, 0.40765, 0.73441, 1.6074", \
+                        "0.30816, 0.31874, 0.34215, 0.39004, 0.51155, 0.83813, 1.7112", \
+                        "0.56320, 0.57322, 0.59529, 0.64175, 0.76169, 1.0868, 1.9592", \
+                        "1.1206, 1.1309, 1.1537, 1.2000, 1.3176, 1.6396, 2.5096");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.43571, 0.44184, 0.45505, 0.48180, 0.53624, 0.66136, 0.98671", \
-                        "0.43979, 0.44592, 0.45915, 0.48593, 0.54041, 0.66546, 0.99075", \
-                        "0.45121, 0.45730, 0.47057, 0.49729, 0.55179, 0.67689, 1.0022", \
-                        "0.48230, 0.48838, 0.50159, 0.52833, 0.58279, 0.70784, 1.0331", \
-                        "0.56144, 0.56753, 0.58074, 0.60752, 0.66197, 0.78696, 1.1123", \
-                        "0.74996, 0.75609, 0.76933, 0.79613, 0.85053, 0.97556, 1.3008", \
-                        "1.1036, 1.1097, 1.1230, 1.1499, 1.2044, 1.3296, 1.6550");
+                    values ("0.42122, 0.42742, 0.44108, 0.46941, 0.52833, 0.66602, 1.0258", \
+                        "0.42533, 0.43154, 0.44521, 0.47357, 0.53250, 0.67019, 1.0299", \
+                        "0.43676, 0.44296, 0.45665, 0.48497, 0.54393, 0.68166, 1.0414", \
+                        "0.46783, 0.47398, 0.48766, 0.51600, 0.57488, 0.71261, 1.0723", \
+                        "0.54654, 0.55271, 0.56639, 0.59470, 0.65356, 0.79116, 1.1509", \
+                        "0.73256, 0.73874, 0.75243, 0.78080, 0.83966, 0.97730, 1.3368", \
+                        "1.0688, 1.0750, 1.0887, 1.1170, 1.1761, 1.3139, 1.6736");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048061, 0.057359, 0.076112, 0.12267, 0.27468, 0.70549, 1.8583", \
-                        "0.048109, 0.057337, 0.076037, 0.12267, 0.27444, 0.70551, 1.8583", \
-                        "0.048036, 0.057358, 0.076061, 0.12258, 0.27451, 0.70548, 1.8584", \
-                        "0.048099, 0.057228, 0.076028, 0.12275, 0.27450, 0.70547, 1.8583", \
-                        "0.047403, 0.056478, 0.075337, 0.12250, 0.27448, 0.70538, 1.8583", \
-                        "0.045702, 0.054353, 0.072900, 0.12152, 0.27450, 0.70523, 1.8584", \
-                        "0.051087, 0.059567, 0.077447, 0.12410, 0.27485, 0.70563, 1.8582");
+                    values ("0.052065, 0.060781, 0.079576, 0.13216, 0.29956, 0.76581, 2.0122", \
+                        "0.052061, 0.060738, 0.079529, 0.13211, 0.29954, 0.76575, 2.0122", \
+                        "0.051925, 0.060769, 0.079523, 0.13201, 0.29952, 0.76580, 2.0125", \
+                        "0.051897, 0.060581, 0.079422, 0.13212, 0.29962, 0.76563, 2.0123", \
+                        "0.050962, 0.059678, 0.078722, 0.13199, 0.29945, 0.76587, 2.0120", \
+                        "0.049504, 0.057643, 0.076890, 0.13148, 0.29952, 0.76553, 2.0121", \
+                        "0.055405, 0.063637, 0.082090, 0.13406, 0.29979, 0.76575, 2.0126");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025324, 0.029601, 0.039628, 0.062325, 0.11844, 0.27478, 0.71181", \
-                        "0.025316, 0.029613, 0.039620, 0.062340, 0.11848, 0.27478, 0.71161", \
-                        "0.025269, 0.029615, 0.039625, 0.062341, 0.11848, 0.27479, 0.71168", \
-                        "0.025282, 0.029642, 0.039628, 0.062357, 0.11842, 0.27477, 0.71171", \
-                        "0.025294, 0.029636, 0.039615, 0.062350, 0.11843, 0.27476, 0.71163", \
-                        "0.025299, 0.029637, 0.039655, 0.062362, 0.11844, 0.27485, 0.71182", \
-                        "0.025649, 0.029982, 0.039951, 0.062635, 0.11871, 0.27491, 0.71171");
+                    values ("0.028384, 0.032949, 0.043802, 0.069512, 0.13448, 0.31497, 0.81554", \
+                        "0.028396, 0.032949, 0.043799, 0.069497, 0.13455, 0.31498, 0.81513", \
+                        "0.028413, 0.032951, 0.043796, 0.069509, 0.13456, 0.31497, 0.81517", \
+                        "0.028401, 0.032958, 0.043852, 0.069522, 0.13459, 0.31497, 0.81532", \
+                        "0.028407, 0.032959, 0.043808, 0.069522, 0.13457, 0.31497, 0.81547", \
+                        "0.028410, 0.032967, 0.043837, 0.069530, 0.13456, 0.31503, 0.81515", \
+                        "0.028647, 0.033193, 0.044071, 0.069731, 0.13480, 0.31519, 0.81504");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048273;
-            rise_capacitance : 0.0048258;
-            fall_capacitance : 0.0048288;
+            capacitance : 0.0048700;
+            rise_capacitance : 0.0048697;
+            fall_capacitance : 0.0048702;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14604;
+            max_capacitance : 0.13195;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066363, 0.074419, 0.093353, 0.13864, 0.25466, 0.56209, 1.3820", \
-                        "0.072699, 0.080754, 0.099671, 0.14495, 0.26100, 0.56836, 1.3883", \
-                        "0.088213, 0.096248, 0.11510, 0.16026, 0.27633, 0.58383, 1.4037", \
-                        "0.12666, 0.13456, 0.15305, 0.19775, 0.31355, 0.62116, 1.4413", \
-                        "0.21311, 0.22186, 0.24074, 0.28436, 0.39909, 0.70631, 1.5264", \
-                        "0.39157, 0.40148, 0.42265, 0.46615, 0.57878, 0.88414, 1.7035", \
-                        "0.75796, 0.76844, 0.79126, 0.83590, 0.94656, 1.2491, 2.0663");
+                    values ("0.073480, 0.081890, 0.10186, 0.14972, 0.27311, 0.60047, 1.4736", \
+                        "0.079886, 0.088285, 0.10826, 0.15612, 0.27950, 0.60689, 1.4800", \
+                        "0.095362, 0.10374, 0.12363, 0.17145, 0.29493, 0.62234, 1.4955", \
+                        "0.13353, 0.14173, 0.16127, 0.20866, 0.33207, 0.65953, 1.5329", \
+                        "0.22038, 0.22899, 0.24830, 0.29459, 0.41694, 0.74421, 1.6175", \
+                        "0.39662, 0.40628, 0.42712, 0.47282, 0.59323, 0.91889, 1.7914", \
+                        "0.75293, 0.76319, 0.78570, 0.83174, 0.94987, 1.2727, 2.1435");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26331, 0.26940, 0.28262, 0.30933, 0.36363, 0.48851, 0.81373", \
-                        "0.26648, 0.27259, 0.28579, 0.31249, 0.36678, 0.49169, 0.81683", \
-                        "0.27696, 0.28304, 0.29626, 0.32297, 0.37721, 0.50215, 0.82739", \
-                        "0.30632, 0.31243, 0.32561, 0.35228, 0.40656, 0.53152, 0.85672", \
-                        "0.37881, 0.38490, 0.39809, 0.42478, 0.47903, 0.60391, 0.92921", \
-                        "0.51006, 0.51615, 0.52935, 0.55609, 0.61039, 0.73526, 1.0606", \
-                        "0.69978, 0.70585, 0.71905, 0.74581, 0.80017, 0.92530, 1.2508");
+                    values ("0.26340, 0.26959, 0.28332, 0.31159, 0.37038, 0.50798, 0.86771", \
+                        "0.26659, 0.27282, 0.28649, 0.31480, 0.37358, 0.51118, 0.87091", \
+                        "0.27698, 0.28318, 0.29685, 0.32515, 0.38393, 0.52155, 0.88109", \
+                        "0.30610, 0.31227, 0.32597, 0.35424, 0.41302, 0.55058, 0.91020", \
+                        "0.37746, 0.38365, 0.39731, 0.42555, 0.48429, 0.62185, 0.98159", \
+                        "0.50099, 0.50718, 0.52087, 0.54921, 0.60801, 0.74559, 1.1053", \
+                        "0.67763, 0.68385, 0.69754, 0.72583, 0.78468, 0.92255, 1.2826");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028463, 0.036317, 0.056915, 0.11405, 0.27373, 0.70532, 1.8581", \
-                        "0.028490, 0.036317, 0.056934, 0.11416, 0.27364, 0.70503, 1.8582", \
-                        "0.028490, 0.036347, 0.056907, 0.11417, 0.27382, 0.70531, 1.8580", \
-                        "0.028887, 0.036724, 0.057080, 0.11410, 0.27391, 0.70526, 1.8578", \
-                        "0.035184, 0.042455, 0.060647, 0.11477, 0.27378, 0.70506, 1.8578", \
-                        "0.043701, 0.051690, 0.068865, 0.11834, 0.27409, 0.70546, 1.8580", \
-                        "0.050005, 0.058489, 0.076134, 0.12307, 0.27456, 0.70584, 1.8580");
+                    values ("0.033378, 0.041745, 0.063805, 0.12571, 0.29884, 0.76565, 2.0120", \
+                        "0.033428, 0.041778, 0.063816, 0.12571, 0.29885, 0.76561, 2.0122", \
+                        "0.033445, 0.041827, 0.063849, 0.12582, 0.29911, 0.76566, 2.0123", \
+                        "0.033586, 0.041930, 0.063962, 0.12582, 0.29915, 0.76553, 2.0122", \
+                        "0.038951, 0.046489, 0.066387, 0.12639, 0.29902, 0.76569, 2.0123", \
+                        "0.047270, 0.054918, 0.073492, 0.12887, 0.29938, 0.76543, 2.0120", \
+                        "0.054319, 0.062354, 0.080691, 0.13314, 0.30002, 0.76589, 2.0121");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024600, 0.028920, 0.038979, 0.061833, 0.11820, 0.27479, 0.71172", \
-                        "0.024610, 0.028919, 0.038991, 0.061824, 0.11821, 0.27479, 0.71183", \
-                        "0.024585, 0.028922, 0.038991, 0.061839, 0.11820, 0.27479, 0.71168", \
-                        "0.024594, 0.028922, 0.038989, 0.061857, 0.11823, 0.27479, 0.71171", \
-                        "0.024607, 0.028931, 0.038992, 0.061854, 0.11821, 0.27479, 0.71158", \
-                        "0.024733, 0.029083, 0.039172, 0.062036, 0.11830, 0.27470, 0.71186", \
-                        "0.024835, 0.029166, 0.039244, 0.062090, 0.11845, 0.27515, 0.71234");
+                    values ("0.027992, 0.032537, 0.043468, 0.069244, 0.13446, 0.31504, 0.81539", \
+                        "0.027952, 0.032563, 0.043456, 0.069212, 0.13450, 0.31500, 0.81543", \
+                        "0.027984, 0.032534, 0.043462, 0.069252, 0.13446, 0.31499, 0.81532", \
+                        "0.027984, 0.032531, 0.043453, 0.069253, 0.13445, 0.31494, 0.81530", \
+                        "0.027987, 0.032516, 0.043451, 0.069257, 0.13446, 0.31496, 0.81532", \
+                        "0.028124, 0.032688, 0.043637, 0.069475, 0.13450, 0.31501, 0.81517", \
+                        "0.028146, 0.032696, 0.043655, 0.069462, 0.13464, 0.31549, 0.81600");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033972, 0.035539, 0.039841, 0.051373, 0.081825, 0.16272, 0.37838", \
-                        "0.033970, 0.035530, 0.039828, 0.051360, 0.081805, 0.16271, 0.37837", \
-                        "0.034342, 0.035896, 0.040174, 0.051672, 0.082137, 0.16305, 0.37870", \
-                        "0.036488, 0.038011, 0.042193, 0.053575, 0.083986, 0.16494, 0.38065", \
-                        "0.043583, 0.045002, 0.048995, 0.060076, 0.090219, 0.17106, 0.38679", \
-                        "0.058764, 0.060078, 0.063840, 0.074535, 0.10413, 0.18450, 0.40005", \
-                        "0.087255, 0.088479, 0.092123, 0.10252, 0.13154, 0.21111, 0.42612");
+                    values ("0.030439, 0.032013, 0.036327, 0.047843, 0.078243, 0.15911, 0.37476", \
+                        "0.030429, 0.031996, 0.036310, 0.047826, 0.078235, 0.15910, 0.37475", \
+                        "0.030765, 0.032322, 0.036610, 0.048116, 0.078536, 0.15943, 0.37508", \
+                        "0.032718, 0.034245, 0.038450, 0.049849, 0.080242, 0.16117, 0.37686", \
+                        "0.039185, 0.040627, 0.044646, 0.055753, 0.085919, 0.16677, 0.38248", \
+                        "0.052797, 0.054132, 0.057939, 0.068681, 0.098347, 0.17879, 0.39436", \
+                        "0.078129, 0.079383, 0.083046, 0.093459, 0.12251, 0.20222, 0.41731");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049155, 0.047406, 0.043016, 0.031712, 0.0015867, -0.079121, -0.29471", \
-                        "0.048537, 0.046780, 0.042375, 0.031073, 0.00094543, -0.079746, -0.29535", \
-                        "0.047801, 0.046044, 0.041655, 0.030327, 0.00018596, -0.080498, -0.29614", \
-                        "0.047185, 0.045428, 0.041018, 0.029694, -0.00044240, -0.081129, -0.29671", \
-                        "0.047575, 0.045825, 0.041420, 0.030086, -0.000046671, -0.080753, -0.29632", \
-                        "0.050962, 0.049199, 0.044792, 0.033444, 0.0032995, -0.077370, -0.29294", \
-                        "0.057300, 0.055515, 0.051107, 0.039757, 0.0096204, -0.071037, -0.28660");
+                    values ("0.044531, 0.042812, 0.038449, 0.027149, -0.0029965, -0.083711, -0.29930", \
+                        "0.043970, 0.042258, 0.037894, 0.026596, -0.0035530, -0.084260, -0.29985", \
+                        "0.043307, 0.041589, 0.037217, 0.025914, -0.0042380, -0.084940, -0.30053", \
+                        "0.042717, 0.040987, 0.036616, 0.025308, -0.0048392, -0.085544, -0.30113", \
+                        "0.043185, 0.041464, 0.037093, 0.025770, -0.0043898, -0.085088, -0.30066", \
+                        "0.046007, 0.044284, 0.039900, 0.028566, -0.0015945, -0.082281, -0.29784", \
+                        "0.051391, 0.049666, 0.045280, 0.033932, 0.0037749, -0.076897, -0.29246");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.066363, 0.074419, 0.093353, 0.13864, 0.25466, 0.56209, 1.3820", \
-                        "0.072699, 0.080754, 0.099671, 0.14495, 0.26100, 0.56836, 1.3883", \
-                        "0.088213, 0.096248, 0.11510, 0.16026, 0.27633, 0.58383, 1.4037", \
-                        "0.12666, 0.13456, 0.15305, 0.19775, 0.31355, 0.62116, 1.4413", \
-                        "0.21311, 0.22186, 0.24074, 0.28436, 0.39909, 0.70631, 1.5264", \
-                        "0.39157, 0.40148, 0.42265, 0.46615, 0.57878, 0.88414, 1.7035", \
-                        "0.75796, 0.76844, 0.79126, 0.83590, 0.94656, 1.2491, 2.0663");
+                    values ("0.073480, 0.081890, 0.10186, 0.14972, 0.27311, 0.60047, 1.4736", \
+                        "0.079886, 0.088285, 0.10826, 0.15612, 0.27950, 0.60689, 1.4800", \
+                        "0.095362, 0.10374, 0.12363, 0.17145, 0.29493, 0.62234, 1.4955", \
+                        "0.13353, 0.14173, 0.16127, 0.20866, 0.33207, 0.65953, 1.5329", \
+                        "0.22038, 0.22899, 0.24830, 0.29459, 0.41694, 0.74421, 1.6175", \
+                        "0.39662, 0.40628, 0.42712, 0.47282, 0.59323, 0.91889, 1.7914", \
+                        "0.75293, 0.76319, 0.78570, 0.83174, 0.94987, 1.2727, 2.1435");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26331, 0.26940, 0.28262, 0.30933, 0.36363, 0.48851, 0.81373", \
-                        "0.26648, 0.27259, 0.28579, 0.31249, 0.36678, 0.49169, 0.81683", \
-                        "0.27696, 0.28304, 0.29626, 0.32297, 0.37721, 0.50215, 0.82739", \
-                        "0.30632, 0.31243, 0.32561, 0.35228, 0.40656, 0.53152, 0.85672", \
-                        "0.37881, 0.38490, 0.39809, 0.42478, 0.47903, 0.60391, 0.92921", \
-                        "0.51006, 0.51615, 0.52935, 0.55609, 0.61039, 0.73526, 1.0606", \
-                        "0.69978, 0.70585, 0.71905, 0.74581, 0.80017, 0.92530, 1.2508");
+                    values ("0.26340, 0.26959, 0.28332, 0.31159, 0.37038, 0.50798, 0.86771", \
+                        "0.26659, 0.27282, 0.28649, 0.31480, 0.37358, 0.51118, 0.87091", \
+                        "0.27698, 0.28318, 0.29685, 0.32515, 0.38393, 0.52155, 0.88109", \
+                        "0.30610, 0.31227, 0.32597, 0.35424, 0.41302, 0.55058, 0.91020", \
+                        "0.37746, 0.38365, 0.39731, 0.42555, 0.48429, 0.62185, 0.98159", \
+                        "0.50099, 0.50718, 0.52087, 0.54921, 0.60801, 0.74559, 1.1053", \
+                        "0.67763, 0.68385, 0.69754, 0.72583, 0.78468, 0.92255, 1.2826");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028463, 0.036317, 0.056915, 0.11405, 0.27373, 0.70532, 1.8581", \
-                        "0.028490, 0.036317, 0.056934, 0.11416, 0.27364, 0.70503, 1.8582", \
-                        "0.028490, 0.036347, 0.056907, 0.11417, 0.27382, 0.70531, 1.8580", \
-                        "0.028887, 0.036724, 0.057080, 0.11410, 0.27391, 0.70526, 1.8578", \
-                        "0.035184, 0.042455, 0.060647, 0.11477, 0.27378, 0.70506, 1.8578", \
-                        "0.043701, 0.051690, 0.068865, 0.11834, 0.27409, 0.70546, 1.8580", \
-                        "0.050005, 0.058489, 0.076134, 0.12307, 0.27456, 0.70584, 1.8580");
+                    values ("0.033378, 0.041745, 0.063805, 0.12571, 0.29884, 0.76565, 2.0120", \
+                        "0.033428, 0.041778, 0.063816, 0.12571, 0.29885, 0.76561, 2.0122", \
+                        "0.033445, 0.041827, 0.063849, 0.12582, 0.29911, 0.76566, 2.0123", \
+                        "0.033586, 0.041930, 0.063962, 0.12582, 0.29915, 0.76553, 2.0122", \
+                        "0.038951, 0.046489, 0.066387, 0.12639, 0.29902, 0.76569, 2.0123", \
+                        "0.047270, 0.054918, 0.073492, 0.12887, 0.29938, 0.76543, 2.0120", \
+                        "0.054319, 0.062354, 0.080691, 0.13314, 0.30002, 0.76589, 2.0121");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024600, 0.028920, 0.038979, 0.061833, 0.11820, 0.27479, 0.71172", \
-                        "0.024610, 0.028919, 0.038991, 0.061824, 0.11821, 0.27479, 0.71183", \
-                        "0.024585, 0.028922, 0.038991, 0.061839, 0.11820, 0.27479, 0.71168", \
-                        "0.024594, 0.028922, 0.038989, 0.061857, 0.11823, 0.27479, 0.71171", \
-                        "0.024607, 0.028931, 0.038992, 0.061854, 0.11821, 0.27479, 0.71158", \
-                        "0.024733, 0.029083, 0.039172, 0.062036, 0.11830, 0.27470, 0.71186", \
-                        "0.024835, 0.029166, 0.039244, 0.062090, 0.11845, 0.27515, 0.71234");
+                    values ("0.027992, 0.032537, 0.043468, 0.069244, 0.13446, 0.31504, 0.81539", \
+                        "0.027952, 0.032563, 0.043456, 0.069212, 0.13450, 0.31500, 0.81543", \
+                        "0.027984, 0.032534, 0.043462, 0.069252, 0.13446, 0.31499, 0.81532", \
+                        "0.027984, 0.032531, 0.043453, 0.069253, 0.13445, 0.31494, 0.81530", \
+                        "0.027987, 0.032516, 0.043451, 0.069257, 0.13446, 0.31496, 0.81532", \
+                        "0.028124, 0.032688, 0.043637, 0.069475, 0.13450, 0.31501, 0.81517", \
+                        "0.028146, 0.032696, 0.043655, 0.069462, 0.13464, 0.31549, 0.81600");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048828;
-            rise_capacitance : 0.0048815;
-            fall_capacitance : 0.0048840;
+            capacitance : 0.0049231;
+            rise_capacitance : 0.0049226;
+            fall_capacitance : 0.0049235;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14604;
+            max_capacitance : 0.13194;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050692, 0.057974, 0.076176, 0.12122, 0.23715, 0.54450, 1.3643", \
-                        "0.056361, 0.063603, 0.081789, 0.12681, 0.24281, 0.55011, 1.3700", \
-                        "0.070181, 0.077312, 0.095270, 0.14016, 0.25618, 0.56373, 1.3836", \
-                        "0.10079, 0.10800, 0.12559, 0.16993, 0.28583, 0.59351, 1.4136", \
-                        "0.15783, 0.16633, 0.18489, 0.22865, 0.34368, 0.65102, 1.4710", \
-                        "0.26875, 0.27853, 0.29936, 0.34285, 0.45598, 0.76197, 1.5814", \
-                        "0.48703, 0.49746, 0.51999, 0.56432, 0.67524, 0.97837, 1.7961");
+                    values ("0.057040, 0.064968, 0.084469, 0.13215, 0.25545, 0.58272, 1.4559", \
+                        "0.062687, 0.070588, 0.090060, 0.13778, 0.26114, 0.58835, 1.4615", \
+                        "0.076396, 0.084172, 0.10347, 0.15111, 0.27460, 0.60203, 1.4752", \
+                        "0.10719, 0.11486, 0.13371, 0.18092, 0.30433, 0.63191, 1.5052", \
+                        "0.16530, 0.17372, 0.19295, 0.23945, 0.36213, 0.68949, 1.5627", \
+                        "0.27590, 0.28545, 0.30603, 0.35173, 0.47265, 0.79877, 1.6716", \
+                        "0.48784, 0.49802, 0.52026, 0.56611, 0.68455, 1.0082, 1.8794");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20949, 0.21559, 0.22880, 0.25549, 0.30973, 0.43459, 0.75993", \
-                        "0.21160, 0.21770, 0.23089, 0.25756, 0.31182, 0.43666, 0.76193", \
-                        "0.22094, 0.22703, 0.24020, 0.26687, 0.32111, 0.44595, 0.77129", \
-                        "0.24797, 0.25405, 0.26723, 0.29388, 0.34810, 0.47298, 0.79835", \
-                        "0.30400, 0.31007, 0.32324, 0.34988, 0.40410, 0.52899, 0.85422", \
-                        "0.38317, 0.38928, 0.40247, 0.42920, 0.48360, 0.60880, 0.93424", \
-                        "0.49058, 0.49663, 0.50987, 0.53658, 0.59100, 0.71625, 1.0421");
+                    values ("0.21390, 0.22012, 0.23381, 0.26210, 0.32084, 0.45842, 0.81798", \
+                        "0.21600, 0.22220, 0.23589, 0.26417, 0.32292, 0.46048, 0.82011", \
+                        "0.22511, 0.23129, 0.24499, 0.27325, 0.33197, 0.46956, 0.82913", \
+                        "0.25182, 0.25799, 0.27167, 0.29991, 0.35864, 0.49624, 0.85590", \
+                        "0.30510, 0.31127, 0.32494, 0.35316, 0.41186, 0.54947, 0.90910", \
+                        "0.37879, 0.38499, 0.39869, 0.42702, 0.48598, 0.62395, 0.98359", \
+                        "0.47908, 0.48528, 0.49900, 0.52737, 0.58637, 0.72442, 1.0851");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023577, 0.031863, 0.053946, 0.11310, 0.27364, 0.70512, 1.8575", \
-                        "0.023578, 0.031852, 0.053977, 0.11311, 0.27373, 0.70506, 1.8577", \
-                        "0.023701, 0.031942, 0.054031, 0.11314, 0.27374, 0.70499, 1.8581", \
-                        "0.026181, 0.033714, 0.054689, 0.11318, 0.27358, 0.70503, 1.8580", \
-                        "0.033518, 0.040747, 0.059319, 0.11434, 0.27381, 0.70505, 1.8580", \
-                        "0.042562, 0.050384, 0.067563, 0.11761, 0.27412, 0.70539, 1.8578", \
-                        "0.049119, 0.057582, 0.075011, 0.12215, 0.27461, 0.70547, 1.8582");
+                    values ("0.028834, 0.037781, 0.061239, 0.12496, 0.29868, 0.76547, 2.0120", \
+                        "0.028836, 0.037785, 0.061265, 0.12509, 0.29871, 0.76526, 2.0120", \
+                        "0.028923, 0.037840, 0.061339, 0.12511, 0.29871, 0.76557, 2.0122", \
+                        "0.030855, 0.039142, 0.061797, 0.12521, 0.29888, 0.76537, 2.0120", \
+                        "0.037504, 0.045128, 0.065500, 0.12598, 0.29901, 0.76542, 2.0122", \
+                        "0.046187, 0.053726, 0.072393, 0.12846, 0.29953, 0.76573, 2.0123", \
+                        "0.052820, 0.061173, 0.079296, 0.13238, 0.29977, 0.76589, 2.0122");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024443, 0.028788, 0.038849, 0.061739, 0.11812, 0.27475, 0.71178", \
-                        "0.024445, 0.028780, 0.038846, 0.061734, 0.11812, 0.27477, 0.71160", \
-                        "0.024457, 0.028788, 0.038856, 0.061747, 0.11812, 0.27471, 0.71185", \
-                        "0.024466, 0.028787, 0.038860, 0.061753, 0.11817, 0.27477, 0.71182", \
-                        "0.024463, 0.028796, 0.038865, 0.061767, 0.11817, 0.27477, 0.71174", \
-                        "0.024625, 0.028967, 0.039079, 0.062035, 0.11857, 0.27505, 0.71156", \
-                        "0.024704, 0.029067, 0.039175, 0.062101, 0.11855, 0.27539, 0.71281");
+                    values ("0.027924, 0.032488, 0.043377, 0.069194, 0.13441, 0.31504, 0.81534", \
+                        "0.027912, 0.032467, 0.043382, 0.069199, 0.13449, 0.31492, 0.81535", \
+                        "0.027898, 0.032449, 0.043383, 0.069147, 0.13444, 0.31499, 0.81532", \
+                        "0.027903, 0.032440, 0.043373, 0.069200, 0.13444, 0.31503, 0.81536", \
+                        "0.027828, 0.032414, 0.043354, 0.069194, 0.13444, 0.31503, 0.81524", \
+                        "0.028067, 0.032657, 0.043613, 0.069538, 0.13492, 0.31535, 0.81511", \
+                        "0.028145, 0.032733, 0.043705, 0.069611, 0.13501, 0.31579, 0.81633");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031817, 0.033511, 0.037904, 0.049514, 0.079911, 0.16080, 0.37645", \
-                        "0.031849, 0.033495, 0.037912, 0.049525, 0.079953, 0.16084, 0.37647", \
-                        "0.032422, 0.034036, 0.038389, 0.049956, 0.080425, 0.16133, 0.37700", \
-                        "0.034941, 0.036485, 0.040709, 0.052139, 0.082580, 0.16353, 0.37924", \
-                        "0.041264, 0.042712, 0.046744, 0.057908, 0.088129, 0.16902, 0.38475", \
-                        "0.054763, 0.056078, 0.059896, 0.070652, 0.10036, 0.18087, 0.39648", \
-                        "0.081096, 0.082331, 0.085988, 0.096426, 0.12554, 0.20526, 0.42037");
+                    values ("0.028402, 0.030060, 0.034486, 0.046050, 0.076426, 0.15726, 0.37290", \
+                        "0.028405, 0.030061, 0.034476, 0.046046, 0.076431, 0.15728, 0.37291", \
+                        "0.028938, 0.030553, 0.034921, 0.046477, 0.076903, 0.15778, 0.37343", \
+                        "0.031282, 0.032842, 0.037079, 0.048520, 0.078933, 0.15986, 0.37554", \
+                        "0.037132, 0.038590, 0.042648, 0.053829, 0.084062, 0.16495, 0.38065", \
+                        "0.049456, 0.050802, 0.054654, 0.065431, 0.095201, 0.17576, 0.39138", \
+                        "0.073231, 0.074499, 0.078185, 0.088654, 0.11782, 0.19764, 0.41285");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048821, 0.047078, 0.042698, 0.031408, 0.0012571, -0.079442, -0.29503", \
-                        "0.047942, 0.046194, 0.041805, 0.030506, 0.00036900, -0.080315, -0.29592", \
-                        "0.047101, 0.045353, 0.040962, 0.029652, -0.00049702, -0.081202, -0.29678", \
-                        "0.046615, 0.044865, 0.040466, 0.029160, -0.00099561, -0.081699, -0.29728", \
-                        "0.047980, 0.046231, 0.041831, 0.030514, 0.00033643, -0.080348, -0.29590", \
-                        "0.050956, 0.049198, 0.044784, 0.033444, 0.0032833, -0.077401, -0.29297", \
-                        "0.056720, 0.054976, 0.050543, 0.039188, 0.0090379, -0.071644, -0.28715");
+                    values ("0.044661, 0.042941, 0.038592, 0.027301, -0.0028523, -0.083573, -0.29916", \
+                        "0.043876, 0.042157, 0.037804, 0.026512, -0.0036469, -0.084362, -0.29995", \
+                        "0.043080, 0.041358, 0.037000, 0.025696, -0.0044694, -0.085182, -0.30076", \
+                        "0.042628, 0.040904, 0.036545, 0.025234, -0.0049266, -0.085636, -0.30121", \
+                        "0.043810, 0.042091, 0.037734, 0.026412, -0.0037644, -0.084464, -0.30003", \
+                        "0.046268, 0.044540, 0.040162, 0.028830, -0.0013410, -0.082035, -0.29760", \
+                        "0.051338, 0.049607, 0.045218, 0.033876, 0.0037096, -0.076982, -0.29254");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050692, 0.057974, 0.076176, 0.12122, 0.23715, 0.54450, 1.3643", \
-                        "0.056361, 0.063603, 0.081789, 0.12681, 0.24281, 0.55011, 1.3700", \
-                        "0.070181, 0.077312, 0.095270, 0.14016, 0.25618, 0.56373, 1.3836", \
-                        "0.10079, 0.10800, 0.12559, 0.16993, 0.28583, 0.59351, 1.4136", \
-                        "0.15783, 0.16633, 0.18489, 0.22865, 0.34368, 0.65102, 1.4710", \
-                        "0.26875, 0.27853, 0.29936, 0.34285, 0.45598, 0.76197, 1.5814", \
-                        "0.48703, 0.49746, 0.51999, 0.56432, 0.67524, 0.97837, 1.7961");
+                    values ("0.057040, 0.064968, 0.084469, 0.13215, 0.25545, 0.58272, 1.4559", \
+                        "0.062687, 0.070588, 0.090060, 0.13778, 0.26114, 0.58835, 1.4615", \
+                        "0.076396, 0.084172, 0.10347, 0.15111, 0.27460, 0.60203, 1.4752", \
+                        "0.10719, 0.11486, 0.13371, 0.18092, 0.30433, 0.63191, 1.5052", \
+                        "0.16530, 0.17372, 0.19295, 0.23945, 0.36213, 0.68949, 1.5627", \
+                        "0.27590, 0.28545, 0.30603, 0.35173, 0.47265, 0.79877, 1.6716", \
+                        "0.48784, 0.49802, 0.52026, 0.56611, 0.68455, 1.0082, 1.8794");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20949, 0.21559, 0.22880, 0.25549, 0.30973, 0.43459, 0.75993", \
-                        "0.21160, 0.21770, 0.23089, 0.25756, 0.31182, 0.43666, 0.76193", \
-                        "0.22094, 0.22703, 0.24020, 0.26687, 0.32111, 0.44595, 0.77129", \
-                        "0.24797, 0.25405, 0.26723, 0.29388, 0.34810, 0.47298, 0.79835", \
-                        "0.30400, 0.31007, 0.32324, 0.34988, 0.40410, 0.52899, 0.85422", \
-                        "0.38317, 0.38928, 0.40247, 0.42920, 0.48360, 0.60880, 0.93424", \
-                        "0.49058, 0.49663, 0.50987, 0.53658, 0.59100, 0.71625, 1.0421");
+                    values ("0.21390, 0.22012, 0.23381, 0.26210, 0.32084, 0.45842, 0.81798", \
+                        "0.21600, 0.22220, 0.23589, 0.26417, 0.32292, 0.46048, 0.82011", \
+                        "0.22511, 0.23129, 0.24499, 0.27325, 0.33197, 0.46956, 0.82913", \
+                        "0.25182, 0.25799, 0.27167, 0.29991, 0.35864, 0.49624, 0.85590", \
+                        "0.30510, 0.31127, 0.32494, 0.35316, 0.41186, 0.54947, 0.90910", \
+                        "0.37879, 0.38499, 0.39869, 0.42702, 0.48598, 0.62395, 0.98359", \
+                        "0.47908, 0.48528, 0.49900, 0.52737, 0.58637, 0.72442, 1.0851");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.023577, 0.031863, 0.053946, 0.11310, 0.27364, 0.70512, 1.8575", \
-                        "0.023578, 0.031852, 0.053977, 0.11311, 0.27373, 0.70506, 1.8577", \
-                        "0.023701, 0.031942, 0.054031, 0.11314, 0.27374, 0.70499, 1.8581", \
-                        "0.026181, 0.033714, 0.054689, 0.11318, 0.27358, 0.70503, 1.8580", \
-                        "0.033518, 0.040747, 0.059319, 0.11434, 0.27381, 0.70505, 1.8580", \
-                        "0.042562, 0.050384, 0.067563, 0.11761, 0.27412, 0.70539, 1.8578", \
-                        "0.049119, 0.057582, 0.075011, 0.12215, 0.27461, 0.70547, 1.8582");
+                    values ("0.028834, 0.037781, 0.061239, 0.12496, 0.29868, 0.76547, 2.0120", \
+                        "0.028836, 0.037785, 0.061265, 0.12509, 0.29871, 0.76526, 2.0120", \
+                        "0.028923, 0.037840, 0.061339, 0.12511, 0.29871, 0.76557, 2.0122", \
+                        "0.030855, 0.039142, 0.061797, 0.12521, 0.29888, 0.76537, 2.0120", \
+                        "0.037504, 0.045128, 0.065500, 0.12598, 0.29901, 0.76542, 2.0122", \
+                        "0.046187, 0.053726, 0.072393, 0.12846, 0.29953, 0.76573, 2.0123", \
+                        "0.052820, 0.061173, 0.079296, 0.13238, 0.29977, 0.76589, 2.0122");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024443, 0.028788, 0.038849, 0.061739, 0.11812, 0.27475, 0.71178", \
-                        "0.024445, 0.028780, 0.038846, 0.061734, 0.11812, 0.27477, 0.71160", \
-                        "0.024457, 0.028788, 0.038856, 0.061747, 0.11812, 0.27471, 0.71185", \
-                        "0.024466, 0.028787, 0.038860, 0.061753, 0.11817, 0.27477, 0.71182", \
-                        "0.024463, 0.028796, 0.038865, 0.061767, 0.11817, 0.27477, 0.71174", \
-                        "0.024625, 0.028967, 0.039079, 0.062035, 0.11857, 0.27505, 0.71156", \
-                        "0.024704, 0.029067, 0.039175, 0.062101, 0.11855, 0.27539, 0.71281");
+                    values ("0.027924, 0.032488, 0.043377, 0.069194, 0.13441, 0.31504, 0.81534", \
+                        "0.027912, 0.032467, 0.043382, 0.069199, 0.13449, 0.31492, 0.81535", \
+                        "0.027898, 0.032449, 0.043383, 0.069147, 0.13444, 0.31499, 0.81532", \
+                        "0.027903, 0.032440, 0.043373, 0.069200, 0.13444, 0.31503, 0.81536", \
+                        "0.027828, 0.032414, 0.043354, 0.069194, 0.13444, 0.31503, 0.81524", \
+                        "0.028067, 0.032657, 0.043613, 0.069538, 0.13492, 0.31535, 0.81511", \
+                        "0.028145, 0.032733, 0.043705, 0.069611, 0.13501, 0.31579, 0.81633");
                 }
             }
         }

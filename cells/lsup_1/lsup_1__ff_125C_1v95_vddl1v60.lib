@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0049267;
-            rise_capacitance : 0.0049286;
-            fall_capacitance : 0.0049248;
+            capacitance : 0.0049672;
+            rise_capacitance : 0.0049670;
+            fall_capacitance : 0.0049675;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14601;
+            max_capacitance : 0.13193;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043524, 0.050663, 0.068707, 0.11355, 0.22932, 0.53664, 1.3564", \
-                        "0.048578, 0.055659, 0.073624, 0.11848, 0.23434, 0.54168, 1.3615", \
-                        "0.060276, 0.067173, 0.084866, 0.12963, 0.24569, 0.55315, 1.3730", \
-                        "0.081578, 0.088685, 0.10627, 0.15057, 0.26655, 0.57418, 1.3942", \
-                        "0.11620, 0.12441, 0.14275, 0.18665, 0.30201, 0.60937, 1.4295", \
-                        "0.17546, 0.18519, 0.20591, 0.24954, 0.36310, 0.66963, 1.4893", \
-                        "0.27945, 0.28986, 0.31237, 0.35663, 0.46776, 0.77133, 1.5896");
+                    values ("0.049816, 0.057667, 0.076998, 0.12451, 0.24774, 0.57491, 1.4480", \
+                        "0.054833, 0.062616, 0.081914, 0.12948, 0.25276, 0.58000, 1.4531", \
+                        "0.066416, 0.074014, 0.093111, 0.14067, 0.26418, 0.59146, 1.4646", \
+                        "0.087954, 0.095607, 0.11453, 0.16174, 0.28520, 0.61274, 1.4859", \
+                        "0.12366, 0.13193, 0.15112, 0.19783, 0.32076, 0.64819, 1.5216", \
+                        "0.18394, 0.19353, 0.21413, 0.26004, 0.38136, 0.70797, 1.5810", \
+                        "0.28674, 0.29686, 0.31901, 0.36475, 0.48341, 0.80739, 1.6790");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18501, 0.19111, 0.20432, 0.23100, 0.28522, 0.41007, 0.73537", \
-                        "0.18623, 0.19231, 0.20551, 0.23217, 0.28638, 0.41124, 0.73650", \
-                        "0.19466, 0.20074, 0.21391, 0.24055, 0.29475, 0.41959, 0.74500", \
-                        "0.21865, 0.22473, 0.23791, 0.26453, 0.31872, 0.44358, 0.76894", \
-                        "0.25825, 0.26433, 0.27746, 0.30409, 0.35828, 0.48320, 0.80849", \
-                        "0.31210, 0.31819, 0.33142, 0.35816, 0.41258, 0.53798, 0.86360", \
-                        "0.39774, 0.40389, 0.41725, 0.44429, 0.49927, 0.62525, 0.95171");
+                    values ("0.19133, 0.19756, 0.21124, 0.23954, 0.29827, 0.43585, 0.79545", \
+                        "0.19246, 0.19865, 0.21236, 0.24063, 0.29935, 0.43693, 0.79669", \
+                        "0.20058, 0.20676, 0.22043, 0.24867, 0.30740, 0.44499, 0.80453", \
+                        "0.22397, 0.23014, 0.24380, 0.27203, 0.33073, 0.46829, 0.82800", \
+                        "0.26121, 0.26738, 0.28103, 0.30922, 0.36790, 0.50551, 0.86528", \
+                        "0.31201, 0.31821, 0.33193, 0.36029, 0.41931, 0.55759, 0.91749", \
+                        "0.39496, 0.40123, 0.41515, 0.44391, 0.50369, 0.64266, 1.0036");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022065, 0.030578, 0.053126, 0.11270, 0.27362, 0.70520, 1.8579", \
-                        "0.022076, 0.030599, 0.053153, 0.11274, 0.27362, 0.70503, 1.8580", \
-                        "0.022372, 0.030792, 0.053181, 0.11279, 0.27343, 0.70495, 1.8579", \
-                        "0.025328, 0.033064, 0.054176, 0.11290, 0.27342, 0.70505, 1.8577", \
-                        "0.032049, 0.039240, 0.058201, 0.11411, 0.27384, 0.70521, 1.8578", \
-                        "0.041449, 0.049255, 0.066579, 0.11714, 0.27414, 0.70521, 1.8581", \
-                        "0.049201, 0.057600, 0.074736, 0.12189, 0.27461, 0.70591, 1.8584");
+                    values ("0.027501, 0.036636, 0.060537, 0.12465, 0.29876, 0.76543, 2.0117", \
+                        "0.027517, 0.036589, 0.060537, 0.12479, 0.29868, 0.76551, 2.0120", \
+                        "0.027726, 0.036778, 0.060572, 0.12463, 0.29885, 0.76537, 2.0121", \
+                        "0.030210, 0.038711, 0.061561, 0.12491, 0.29889, 0.76556, 2.0118", \
+                        "0.036291, 0.044029, 0.064842, 0.12616, 0.29910, 0.76553, 2.0122", \
+                        "0.045564, 0.053189, 0.071792, 0.12831, 0.29925, 0.76562, 2.0121", \
+                        "0.053023, 0.061182, 0.079063, 0.13206, 0.29955, 0.76604, 2.0124");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024406, 0.028721, 0.038793, 0.061684, 0.11809, 0.27474, 0.71187", \
-                        "0.024394, 0.028727, 0.038797, 0.061695, 0.11811, 0.27477, 0.71163", \
-                        "0.024386, 0.028727, 0.038801, 0.061693, 0.11814, 0.27473, 0.71174", \
-                        "0.024399, 0.028727, 0.038801, 0.061714, 0.11810, 0.27472, 0.71170", \
-                        "0.024457, 0.028792, 0.038843, 0.061751, 0.11810, 0.27476, 0.71162", \
-                        "0.024585, 0.028953, 0.039071, 0.062049, 0.11864, 0.27547, 0.71199", \
-                        "0.025096, 0.029483, 0.039703, 0.062859, 0.11965, 0.27645, 0.71336");
+                    values ("0.027861, 0.032458, 0.043346, 0.069176, 0.13441, 0.31499, 0.81536", \
+                        "0.027870, 0.032432, 0.043361, 0.069183, 0.13441, 0.31504, 0.81552", \
+                        "0.027850, 0.032414, 0.043316, 0.069186, 0.13444, 0.31504, 0.81553", \
+                        "0.027852, 0.032400, 0.043339, 0.069183, 0.13445, 0.31494, 0.81536", \
+                        "0.027857, 0.032418, 0.043358, 0.069143, 0.13442, 0.31502, 0.81551", \
+                        "0.028112, 0.032682, 0.043667, 0.069621, 0.13506, 0.31581, 0.81540", \
+                        "0.028775, 0.033398, 0.044512, 0.070662, 0.13645, 0.31695, 0.81701");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030932, 0.032632, 0.037104, 0.048600, 0.078983, 0.15994, 0.37558", \
-                        "0.030980, 0.032667, 0.037109, 0.048713, 0.079130, 0.16001, 0.37564", \
-                        "0.031628, 0.033261, 0.037640, 0.049222, 0.079689, 0.16059, 0.37625", \
-                        "0.034032, 0.035599, 0.039848, 0.051302, 0.081761, 0.16270, 0.37842", \
-                        "0.039996, 0.041459, 0.045527, 0.056733, 0.087012, 0.16794, 0.38367", \
-                        "0.053098, 0.054437, 0.058284, 0.069111, 0.098944, 0.17956, 0.39523", \
-                        "0.079849, 0.081089, 0.084743, 0.095206, 0.12437, 0.20423, 0.41949");
+                    values ("0.027560, 0.029253, 0.033709, 0.045259, 0.075607, 0.15643, 0.37206", \
+                        "0.027567, 0.029253, 0.033696, 0.045262, 0.075627, 0.15646, 0.37209", \
+                        "0.028201, 0.029841, 0.034228, 0.045794, 0.076214, 0.15708, 0.37273", \
+                        "0.030475, 0.032042, 0.036307, 0.047774, 0.078199, 0.15912, 0.37480", \
+                        "0.036043, 0.037513, 0.041598, 0.052828, 0.083111, 0.16402, 0.37972", \
+                        "0.048252, 0.049617, 0.053474, 0.064333, 0.094212, 0.17485, 0.39050", \
+                        "0.073224, 0.074480, 0.078183, 0.088659, 0.11786, 0.19780, 0.41309");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050769, 0.049024, 0.044657, 0.033370, 0.0032422, -0.077483, -0.29307", \
-                        "0.049643, 0.047896, 0.043513, 0.032221, 0.0020706, -0.078637, -0.29422", \
-                        "0.048750, 0.047000, 0.042607, 0.031302, 0.0011511, -0.079576, -0.29514", \
-                        "0.048764, 0.047019, 0.042641, 0.031324, 0.0011651, -0.079542, -0.29512", \
-                        "0.050343, 0.048582, 0.044182, 0.032854, 0.0026910, -0.077988, -0.29355", \
-                        "0.053669, 0.051925, 0.047514, 0.036163, 0.0060026, -0.074684, -0.29024", \
-                        "0.062586, 0.060817, 0.056406, 0.045026, 0.014844, -0.065835, -0.28139");
+                    values ("0.046765, 0.045053, 0.040711, 0.029424, -0.00073580, -0.081455, -0.29704", \
+                        "0.045751, 0.044037, 0.039685, 0.028397, -0.0017704, -0.082485, -0.29807", \
+                        "0.044878, 0.043157, 0.038800, 0.027494, -0.0026779, -0.083388, -0.29897", \
+                        "0.044910, 0.043194, 0.038829, 0.027532, -0.0026433, -0.083356, -0.29893", \
+                        "0.046196, 0.044476, 0.040112, 0.028782, -0.0013967, -0.082077, -0.29765", \
+                        "0.049165, 0.047439, 0.043060, 0.031720, 0.0015395, -0.079148, -0.29470", \
+                        "0.057677, 0.055942, 0.051551, 0.040194, 0.010030, -0.070652, -0.28620");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043524, 0.050663, 0.068707, 0.11355, 0.22932, 0.53664, 1.3564", \
-                        "0.048578, 0.055659, 0.073624, 0.11848, 0.23434, 0.54168, 1.3615", \
-                        "0.060276, 0.067173, 0.084866, 0.12963, 0.24569, 0.55315, 1.3730", \
-                        "0.081578, 0.088685, 0.10627, 0.15057, 0.26655, 0.57418, 1.3942", \
-                        "0.11620, 0.12441, 0.14275, 0.18665, 0.30201, 0.60937, 1.4295", \
-                        "0.17546, 0.18519, 0.20591, 0.24954, 0.36310, 0.66963, 1.4893", \
-                        "0.27945, 0.28986, 0.31237, 0.35663, 0.46776, 0.77133, 1.5896");
+                    values ("0.049816, 0.057667, 0.076998, 0.12451, 0.24774, 0.57491, 1.4480", \
+                        "0.054833, 0.062616, 0.081914, 0.12948, 0.25276, 0.58000, 1.4531", \
+                        "0.066416, 0.074014, 0.093111, 0.14067, 0.26418, 0.59146, 1.4646", \
+                        "0.087954, 0.095607, 0.11453, 0.16174, 0.28520, 0.61274, 1.4859", \
+                        "0.12366, 0.13193, 0.15112, 0.19783, 0.32076, 0.64819, 1.5216", \
+                        "0.18394, 0.19353, 0.21413, 0.26004, 0.38136, 0.70797, 1.5810", \
+                        "0.28674, 0.29686, 0.31901, 0.36475, 0.48341, 0.80739, 1.6790");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.18501, 0.19111, 0.20432, 0.23100, 0.28522, 0.41007, 0.73537", \
-                        "0.18623, 0.19231, 0.20551, 0.23217, 0.28638, 0.41124, 0.73650", \
-                        "0.19466, 0.20074, 0.21391, 0.24055, 0.29475, 0.41959, 0.74500", \
-                        "0.21865, 0.22473, 0.23791, 0.26453, 0.31872, 0.44358, 0.76894", \
-                        "0.25825, 0.26433, 0.27746, 0.30409, 0.35828, 0.48320, 0.80849", \
-                        "0.31210, 0.31819, 0.33142, 0.35816, 0.41258, 0.53798, 0.86360", \
-                        "0.39774, 0.40389, 0.41725, 0.44429, 0.49927, 0.62525, 0.95171");
+                    values ("0.19133, 0.19756, 0.21124, 0.23954, 0.29827, 0.43585, 0.79545", \
+                        "0.19246, 0.19865, 0.21236, 0.24063, 0.29935, 0.43693, 0.79669", \
+                        "0.20058, 0.20676, 0.22043, 0.24867, 0.30740, 0.44499, 0.80453", \
+                        "0.22397, 0.23014, 0.24380, 0.27203, 0.33073, 0.46829, 0.82800", \
+                        "0.26121, 0.26738, 0.28103, 0.30922, 0.36790, 0.50551, 0.86528", \
+                        "0.31201, 0.31821, 0.33193, 0.36029, 0.41931, 0.55759, 0.91749", \
+                        "0.39496, 0.40123, 0.41515, 0.44391, 0.50369, 0.64266, 1.0036");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022065, 0.030578, 0.053126, 0.11270, 0.27362, 0.70520, 1.8579", \
-                        "0.022076, 0.030599, 0.053153, 0.11274, 0.27362, 0.70503, 1.8580", \
-                        "0.022372, 0.030792, 0.053181, 0.11279, 0.27343, 0.70495, 1.8579", \
-                        "0.025328, 0.033064, 0.054176, 0.11290, 0.27342, 0.70505, 1.8577", \
-                        "0.032049, 0.039240, 0.058201, 0.11411, 0.27384, 0.70521, 1.8578", \
-                        "0.041449, 0.049255, 0.066579, 0.11714, 0.27414, 0.70521, 1.8581", \
-                        "0.049201, 0.057600, 0.074736, 0.12189, 0.27461, 0.70591, 1.8584");
+                    values ("0.027501, 0.036636, 0.060537, 0.12465, 0.29876, 0.76543, 2.0117", \
+                        "0.027517, 0.036589, 0.060537, 0.12479, 0.29868, 0.76551, 2.0120", \
+                        "0.027726, 0.036778, 0.060572, 0.12463, 0.29885, 0.76537, 2.0121", \
+                        "0.030210, 0.038711, 0.061561, 0.12491, 0.29889, 0.76556, 2.0118", \
+                        "0.036291, 0.044029, 0.064842, 0.12616, 0.29910, 0.76553, 2.0122", \
+                        "0.045564, 0.053189, 0.071792, 0.12831, 0.29925, 0.76562, 2.0121", \
+                        "0.053023, 0.061182, 0.079063, 0.13206, 0.29955, 0.76604, 2.0124");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024406, 0.028721, 0.038793, 0.061684, 0.11809, 0.27474, 0.71187", \
-                        "0.024394, 0.028727, 0.038797, 0.061695, 0.11811, 0.27477, 0.71163", \
-                        "0.024386, 0.028727, 0.038801, 0.061693, 0.11814, 0.27473, 0.71174", \
-                        "0.024399, 0.028727, 0.038801, 0.061714, 0.11810, 0.27472, 0.71170", \
-                        "0.024457, 0.028792, 0.038843, 0.061751, 0.11810, 0.27476, 0.71162", \
-                        "0.024585, 0.028953, 0.039071, 0.062049, 0.11864, 0.27547, 0.71199", \
-                        "0.025096, 0.029483, 0.039703, 0.062859, 0.11965, 0.27645, 0.71336");
+                    values ("0.027861, 0.032458, 0.043346, 0.069176, 0.13441, 0.31499, 0.81536", \
+                        "0.027870, 0.032432, 0.043361, 0.069183, 0.13441, 0.31504, 0.81552", \
+                        "0.027850, 0.032414, 0.043316, 0.069186, 0.13444, 0.31504, 0.81553", \
+                        "0.027852, 0.032400, 0.043339, 0.069183, 0.13445, 0.31494, 0.81536", \
+                        "0.027857, 0.032418, 0.043358, 0.069143, 0.13442, 0.31502, 0.81551", \
+                        "0.028112, 0.032682, 0.043667, 0.069621, 0.13506, 0.31581, 0.81540", \
+                        "0.028775, 0.033398, 0.044512, 0.070662, 0.13645, 0.31695, 0.81701");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0049622;
-            rise_capacitance : 0.0049614;
-            fall_capacitance : 0.0049630;
+            capacitance : 0.0050045;
+            rise_capacitance : 0.0050044;
+            fall_capacitance : 0.0050046;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.14603;
+            max_capacitance : 0.13190;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039489, 0.046585, 0.064538, 0.10922, 0.22495, 0.53214, 1.3519", \
-                        "0.043937, 0.050941, 0.068810, 0.11354, 0.22940, 0.53667, 1.3564", \
-                        "0.053089, 0.059917, 0.077513, 0.12221, 0.23826, 0.54570, 1.3656", \
-                        "0.066497, 0.073526, 0.091095, 0.13554, 0.25154, 0.55915, 1.3791", \
-                        "0.083792, 0.091744, 0.10990, 0.15398, 0.26954, 0.57710, 1.3972", \
-                        "0.10376, 0.11336, 0.13399, 0.17791, 0.29192, 0.59867, 1.4185", \
-                        "0.12293, 0.13355, 0.15661, 0.20141, 0.31278, 0.61675, 1.4355");
+                    values ("0.045898, 0.053708, 0.072963, 0.12031, 0.24347, 0.57054, 1.4436", \
+                        "0.050282, 0.058012, 0.077224, 0.12468, 0.24792, 0.57511, 1.4482", \
+                        "0.059295, 0.066853, 0.085879, 0.13339, 0.25686, 0.58418, 1.4573", \
+                        "0.072851, 0.080513, 0.099528, 0.14688, 0.27032, 0.59789, 1.4711", \
+                        "0.091130, 0.099317, 0.11856, 0.16549, 0.28875, 0.61625, 1.4896", \
+                        "0.11276, 0.12231, 0.14319, 0.18956, 0.31121, 0.63825, 1.5113", \
+                        "0.13366, 0.14423, 0.16730, 0.21374, 0.33270, 0.65694, 1.5291");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17160, 0.17770, 0.19090, 0.21757, 0.27179, 0.39661, 0.72195", \
-                        "0.17209, 0.17817, 0.19136, 0.21801, 0.27221, 0.39707, 0.72245", \
-                        "0.17977, 0.18585, 0.19901, 0.22565, 0.27982, 0.40468, 0.72994", \
-                        "0.19976, 0.20584, 0.21900, 0.24562, 0.29980, 0.42467, 0.74996", \
-                        "0.23002, 0.23617, 0.24939, 0.27606, 0.33029, 0.45520, 0.78047", \
-                        "0.27729, 0.28341, 0.29666, 0.32343, 0.37795, 0.50349, 0.82928", \
-                        "0.37047, 0.37684, 0.39068, 0.41869, 0.47542, 0.60342, 0.93023");
+                    values ("0.17908, 0.18530, 0.19900, 0.22729, 0.28602, 0.42361, 0.78318", \
+                        "0.17938, 0.18557, 0.19927, 0.22755, 0.28627, 0.42386, 0.78360", \
+                        "0.18669, 0.19286, 0.20653, 0.23477, 0.29347, 0.43105, 0.79063", \
+                        "0.20579, 0.21197, 0.22563, 0.25383, 0.31252, 0.45013, 0.80990", \
+                        "0.23465, 0.24088, 0.25458, 0.28283, 0.34154, 0.47909, 0.83892", \
+                        "0.28048, 0.28670, 0.30044, 0.32889, 0.38804, 0.52651, 0.88643", \
+                        "0.37281, 0.37936, 0.39383, 0.42379, 0.48561, 0.62682, 0.98839");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021433, 0.030047, 0.052719, 0.11260, 0.27360, 0.70505, 1.8580", \
-                        "0.021471, 0.030100, 0.052771, 0.11255, 0.27335, 0.70514, 1.8578", \
-                        "0.022049, 0.030424, 0.052805, 0.11262, 0.27360, 0.70513, 1.8576", \
-                        "0.024645, 0.032494, 0.053977, 0.11283, 0.27360, 0.70494, 1.8578", \
-                        "0.030717, 0.037945, 0.057376, 0.11397, 0.27385, 0.70491, 1.8578", \
-                        "0.040125, 0.048100, 0.065825, 0.11691, 0.27425, 0.70565, 1.8579", \
-                        "0.050901, 0.059416, 0.076600, 0.12283, 0.27471, 0.70599, 1.8581");
+                    values ("0.026955, 0.036148, 0.060179, 0.12459, 0.29877, 0.76519, 2.0119", \
+                        "0.026971, 0.036160, 0.060145, 0.12468, 0.29872, 0.76545, 2.0118", \
+                        "0.027431, 0.036436, 0.060325, 0.12452, 0.29874, 0.76541, 2.0118", \
+                        "0.029710, 0.038349, 0.061448, 0.12495, 0.29872, 0.76525, 2.0119", \
+                        "0.035277, 0.043164, 0.064441, 0.12598, 0.29902, 0.76523, 2.0119", \
+                        "0.044966, 0.052822, 0.071899, 0.12840, 0.29945, 0.76581, 2.0121", \
+                        "0.056276, 0.064472, 0.082360, 0.13372, 0.29998, 0.76637, 2.0127");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024367, 0.028685, 0.038761, 0.061662, 0.11811, 0.27469, 0.71157", \
-                        "0.024362, 0.028696, 0.038761, 0.061670, 0.11812, 0.27474, 0.71186", \
-                        "0.024370, 0.028703, 0.038761, 0.061680, 0.11813, 0.27475, 0.71172", \
-                        "0.024369, 0.028690, 0.038773, 0.061683, 0.11807, 0.27476, 0.71165", \
-                        "0.024687, 0.029040, 0.039076, 0.061890, 0.11823, 0.27472, 0.71187", \
-                        "0.024698, 0.029042, 0.039186, 0.062209, 0.11887, 0.27565, 0.71208", \
-                        "0.026507, 0.031057, 0.041555, 0.065342, 0.12300, 0.27918, 0.71410");
+                    values ("0.027867, 0.032445, 0.043342, 0.069170, 0.13442, 0.31504, 0.81534", \
+                        "0.027852, 0.032410, 0.043338, 0.069180, 0.13440, 0.31504, 0.81554", \
+                        "0.027852, 0.032397, 0.043331, 0.069174, 0.13443, 0.31504, 0.81554", \
+                        "0.027821, 0.032395, 0.043311, 0.069173, 0.13444, 0.31502, 0.81553", \
+                        "0.028233, 0.032753, 0.043658, 0.069341, 0.13451, 0.31495, 0.81552", \
+                        "0.028283, 0.032863, 0.043855, 0.069831, 0.13538, 0.31619, 0.81539", \
+                        "0.030645, 0.035448, 0.046847, 0.073667, 0.14007, 0.31993, 0.81762");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030464, 0.032187, 0.036665, 0.048257, 0.078636, 0.15945, 0.37509", \
-                        "0.030481, 0.032198, 0.036660, 0.048263, 0.078672, 0.15954, 0.37516", \
-                        "0.031175, 0.032822, 0.037209, 0.048801, 0.079267, 0.16018, 0.37582", \
-                        "0.033672, 0.035244, 0.039517, 0.050997, 0.081461, 0.16240, 0.37808", \
-                        "0.040313, 0.041791, 0.045905, 0.057157, 0.087476, 0.16841, 0.38414", \
-                        "0.055802, 0.057143, 0.061020, 0.071922, 0.10188, 0.18256, 0.39825", \
-                        "0.089550, 0.090773, 0.094381, 0.10482, 0.13406, 0.21404, 0.42940");
+                    values ("0.027092, 0.028811, 0.033270, 0.044803, 0.075129, 0.15594, 0.37157", \
+                        "0.027106, 0.028802, 0.033248, 0.044805, 0.075160, 0.15599, 0.37162", \
+                        "0.027790, 0.029438, 0.033838, 0.045407, 0.075820, 0.15668, 0.37233", \
+                        "0.030173, 0.031756, 0.036037, 0.047526, 0.077958, 0.15888, 0.37456", \
+                        "0.036438, 0.037923, 0.042041, 0.053323, 0.083637, 0.16455, 0.38025", \
+                        "0.051075, 0.052438, 0.056321, 0.067237, 0.097216, 0.17792, 0.39360", \
+                        "0.083195, 0.084446, 0.088072, 0.098524, 0.12777, 0.20779, 0.42319");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053737, 0.051991, 0.047642, 0.036350, 0.0062208, -0.074508, -0.29009", \
-                        "0.052404, 0.050678, 0.046279, 0.034985, 0.0048606, -0.075871, -0.29145", \
-                        "0.051560, 0.049818, 0.045441, 0.034125, 0.0039625, -0.076742, -0.29232", \
-                        "0.052156, 0.050412, 0.046027, 0.034707, 0.0045419, -0.076165, -0.29174", \
-                        "0.054330, 0.052580, 0.048175, 0.036832, 0.0066698, -0.074004, -0.28957", \
-                        "0.060052, 0.058293, 0.053893, 0.042526, 0.012349, -0.068333, -0.28383", \
-                        "0.078999, 0.077207, 0.072719, 0.061299, 0.031103, -0.049593, -0.26515");
+                    values ("0.049792, 0.048083, 0.043744, 0.032464, 0.0022998, -0.078420, -0.29401", \
+                        "0.048578, 0.046862, 0.042514, 0.031224, 0.0010546, -0.079661, -0.29524", \
+                        "0.047734, 0.046015, 0.041661, 0.030354, 0.00017755, -0.080535, -0.29611", \
+                        "0.048259, 0.046543, 0.042191, 0.030868, 0.00069041, -0.080021, -0.29559", \
+                        "0.050162, 0.048438, 0.044059, 0.032726, 0.0025467, -0.078129, -0.29370", \
+                        "0.055642, 0.053913, 0.049528, 0.038180, 0.0079981, -0.072696, -0.28819", \
+                        "0.073911, 0.072153, 0.067721, 0.056334, 0.026164, -0.054487, -0.27003");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_125C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039489, 0.046585, 0.064538, 0.10922, 0.22495, 0.53214, 1.3519", \
-                        "0.043937, 0.050941, 0.068810, 0.11354, 0.22940, 0.53667, 1.3564", \
-                        "0.053089, 0.059917, 0.077513, 0.12221, 0.23826, 0.54570, 1.3656", \
-                        "0.066497, 0.073526, 0.091095, 0.13554, 0.25154, 0.55915, 1.3791", \
-                        "0.083792, 0.091744, 0.10990, 0.15398, 0.26954, 0.57710, 1.3972", \
-                        "0.10376, 0.11336, 0.13399, 0.17791, 0.29192, 0.59867, 1.4185", \
-                        "0.12293, 0.13355, 0.15661, 0.20141, 0.31278, 0.61675, 1.4355");
+                    values ("0.045898, 0.053708, 0.072963, 0.12031, 0.24347, 0.57054, 1.4436", \
+                        "0.050282, 0.058012, 0.077224, 0.12468, 0.24792, 0.57511, 1.4482", \
+                        "0.059295, 0.066853, 0.085879, 0.13339, 0.25686, 0.58418, 1.4573", \
+                        "0.072851, 0.080513, 0.099528, 0.14688, 0.27032, 0.59789, 1.4711", \
+                        "0.091130, 0.099317, 0.11856, 0.16549, 0.28875, 0.61625, 1.4896", \
+                        "0.11276, 0.12231, 0.14319, 0.18956, 0.31121, 0.63825, 1.5113", \
+                        "0.13366, 0.14423, 0.16730, 0.21374, 0.33270, 0.65694, 1.5291");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17160, 0.17770, 0.19090, 0.21757, 0.27179, 0.39661, 0.72195", \
-                        "0.17209, 0.17817, 0.19136, 0.21801, 0.27221, 0.39707, 0.72245", \
-                        "0.17977, 0.18585, 0.19901, 0.22565, 0.27982, 0.40468, 0.72994", \
-                        "0.19976, 0.20584, 0.21900, 0.24562, 0.29980, 0.42467, 0.74996", \
-                        "0.23002, 0.23617, 0.24939, 0.27606, 0.33029, 0.45520, 0.78047", \
-                        "0.27729, 0.28341, 0.29666, 0.32343, 0.37795, 0.50349, 0.82928", \
-                        "0.37047, 0.37684, 0.39068, 0.41869, 0.47542, 0.60342, 0.93023");
+                    values ("0.17908, 0.18530, 0.19900, 0.22729, 0.28602, 0.42361, 0.78318", \
+                        "0.17938, 0.18557, 0.19927, 0.22755, 0.28627, 0.42386, 0.78360", \
+                        "0.18669, 0.19286, 0.20653, 0.23477, 0.29347, 0.43105, 0.79063", \
+                        "0.20579, 0.21197, 0.22563, 0.25383, 0.31252, 0.45013, 0.80990", \
+                        "0.23465, 0.24088, 0.25458, 0.28283, 0.34154, 0.47909, 0.83892", \
+                        "0.28048, 0.28670, 0.30044, 0.32889, 0.38804, 0.52651, 0.88643", \
+                        "0.37281, 0.37936, 0.39383, 0.42379, 0.48561, 0.62682, 0.98839");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021433, 0.030047, 0.052719, 0.11260, 0.27360, 0.70505, 1.8580", \
-                        "0.021471, 0.030100, 0.052771, 0.11255, 0.27335, 0.70514, 1.8578", \
-                        "0.022049, 0.030424, 0.052805, 0.11262, 0.27360, 0.70513, 1.8576", \
-                        "0.024645, 0.032494, 0.053977, 0.11283, 0.27360, 0.70494, 1.8578", \
-                        "0.030717, 0.037945, 0.057376, 0.11397, 0.27385, 0.70491, 1.8578", \
-                        "0.040125, 0.048100, 0.065825, 0.11691, 0.27425, 0.70565, 1.8579", \
-                        "0.050901, 0.059416, 0.076600, 0.12283, 0.27471, 0.70599, 1.8581");
+                    values ("0.026955, 0.036148, 0.060179, 0.12459, 0.29877, 0.76519, 2.0119", \
+                        "0.026971, 0.036160, 0.060145, 0.12468, 0.29872, 0.76545, 2.0118", \
+                        "0.027431, 0.036436, 0.060325, 0.12452, 0.29874, 0.76541, 2.0118", \
+                        "0.029710, 0.038349, 0.061448, 0.12495, 0.29872, 0.76525, 2.0119", \
+                        "0.035277, 0.043164, 0.064441, 0.12598, 0.29902, 0.76523, 2.0119", \
+                        "0.044966, 0.052822, 0.071899, 0.12840, 0.29945, 0.76581, 2.0121", \
+                        "0.056276, 0.064472, 0.082360, 0.13372, 0.29998, 0.76637, 2.0127");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024367, 0.028685, 0.038761, 0.061662, 0.11811, 0.27469, 0.71157", \
-                        "0.024362, 0.028696, 0.038761, 0.061670, 0.11812, 0.27474, 0.71186", \
-                        "0.024370, 0.028703, 0.038761, 0.061680, 0.11813, 0.27475, 0.71172", \
-                        "0.024369, 0.028690, 0.038773, 0.061683, 0.11807, 0.27476, 0.71165", \
-                        "0.024687, 0.029040, 0.039076, 0.061890, 0.11823, 0.27472, 0.71187", \
-                        "0.024698, 0.029042, 0.039186, 0.062209, 0.11887, 0.27565, 0.71208", \
-                        "0.026507, 0.031057, 0.041555, 0.065342, 0.12300, 0.27918, 0.71410");
+                    values ("0.027867, 0.032445, 0.043342, 0.069170, 0.13442, 0.31504, 0.81534", \
+                        "0.027852, 0.032410, 0.043338, 0.069180, 0.13440, 0.31504, 0.81554", \
+                        "0.027852, 0.032397, 0.043331, 0.069174, 0.13443, 0.31504, 0.81554", \
+                        "0.027821, 0.032395, 0.043311, 0.069173, 0.13444, 0.31502, 0.81553", \
+                        "0.028233, 0.032753, 0.043658, 0.069341, 0.13451, 0.31495, 0.81552", \
+                        "0.028283, 0.032863, 0.043855, 0.069831, 0.13538, 0.31619, 0.81539", \
+                        "0.030645, 0.035448, 0.046847, 0.073667, 0.14007, 0.31993, 0.81762");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044054;
-            rise_capacitance : 0.0044082;
-            fall_capacitance : 0.0044026;
+            capacitance : 0.0044522;
+            rise_capacitance : 0.0044531;
+            fall_capacitance : 0.0044514;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.13936;
+            max_capacitance : 0.12541;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14812, 0.16296, 0.19158, 0.24072, 0.35905, 0.67506, 1.5180", \
-                        "0.15590, 0.17062, 0.19928, 0.24837, 0.36670, 0.68267, 1.5257", \
-                        "0.17440, 0.18913, 0.21769, 0.26681, 0.38512, 0.70113, 1.5442", \
-                        "0.21962, 0.23434, 0.26275, 0.31184, 0.43006, 0.74609, 1.5892", \
-                        "0.33176, 0.34632, 0.37460, 0.42331, 0.54139, 0.85738, 1.7005", \
-                        "0.60855, 0.62279, 0.65070, 0.69896, 0.81659, 1.1322, 1.9755", \
-                        "1.2564, 1.2700, 1.2968, 1.3441, 1.4609, 1.7756, 2.6186");
+                    values ("0.16956, 0.18366, 0.21126, 0.26183, 0.38933, 0.72914, 1.6354", \
+                        "0.17779, 0.19181, 0.21943, 0.26998, 0.39745, 0.73732, 1.6436", \
+                        "0.19697, 0.21106, 0.23847, 0.28897, 0.41650, 0.75630, 1.6627", \
+                        "0.24209, 0.25622, 0.28355, 0.33396, 0.46143, 0.80131, 1.7076", \
+                        "0.35172, 0.36567, 0.39285, 0.44312, 0.57044, 0.91032, 1.8168", \
+                        "0.62110, 0.63461, 0.66153, 0.71147, 0.83839, 1.1781, 2.0847", \
+                        "1.2592, 1.2724, 1.2984, 1.3477, 1.4736, 1.8125, 2.7188");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.6804, 1.6863, 1.6986, 1.7219, 1.7671, 1.8675, 2.1250", \
-                        "1.6839, 1.6898, 1.7021, 1.7252, 1.7706, 1.8710, 2.1284", \
-                        "1.6957, 1.7016, 1.7138, 1.7371, 1.7825, 1.8828, 2.1404", \
-                        "1.7332, 1.7391, 1.7513, 1.7743, 1.8198, 1.9202, 2.1779", \
-                        "1.8368, 1.8427, 1.8549, 1.8781, 1.9230, 2.0229, 2.2804", \
-                        "2.0908, 2.0968, 2.1090, 2.1322, 2.1774, 2.2773, 2.5340", \
-                        "2.6904, 2.6963, 2.7086, 2.7319, 2.7771, 2.8776, 3.1343");
+                    values ("1.5519, 1.5578, 1.5703, 1.5949, 1.6446, 1.7576, 2.0504", \
+                        "1.5554, 1.5612, 1.5739, 1.5984, 1.6481, 1.7611, 2.0540", \
+                        "1.5674, 1.5733, 1.5859, 1.6106, 1.6602, 1.7732, 2.0660", \
+                        "1.6051, 1.6111, 1.6236, 1.6478, 1.6978, 1.8109, 2.1036", \
+                        "1.7089, 1.7147, 1.7271, 1.7517, 1.8009, 1.9137, 2.2062", \
+                        "1.9626, 1.9686, 1.9811, 2.0056, 2.0551, 2.1678, 2.4600", \
+                        "2.5618, 2.5677, 2.5802, 2.6048, 2.6545, 2.7677, 3.0595");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059391, 0.068296, 0.083319, 0.12695, 0.28632, 0.73832, 1.9466", \
-                        "0.059307, 0.068204, 0.083409, 0.12694, 0.28650, 0.73837, 1.9466", \
-                        "0.059213, 0.068096, 0.083199, 0.12690, 0.28632, 0.73830, 1.9466", \
-                        "0.058977, 0.067890, 0.082973, 0.12676, 0.28636, 0.73813, 1.9464", \
-                        "0.058548, 0.067352, 0.082592, 0.12661, 0.28651, 0.73841, 1.9463", \
-                        "0.057668, 0.066418, 0.082003, 0.12659, 0.28662, 0.73840, 1.9466", \
-                        "0.059528, 0.067088, 0.081131, 0.12628, 0.28656, 0.73870, 1.9465");
+                    values ("0.063589, 0.071325, 0.086381, 0.13713, 0.31366, 0.80442, 2.1156", \
+                        "0.063497, 0.071299, 0.086248, 0.13708, 0.31352, 0.80443, 2.1156", \
+                        "0.063350, 0.071115, 0.086080, 0.13704, 0.31382, 0.80444, 2.1158", \
+                        "0.063150, 0.070923, 0.085902, 0.13700, 0.31364, 0.80427, 2.1155", \
+                        "0.062228, 0.069932, 0.085377, 0.13683, 0.31374, 0.80439, 2.1159", \
+                        "0.060687, 0.068823, 0.084643, 0.13677, 0.31401, 0.80454, 2.1156", \
+                        "0.062834, 0.070014, 0.084726, 0.13691, 0.31353, 0.80472, 2.1160");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022818, 0.026630, 0.034800, 0.052515, 0.095492, 0.21402, 0.54828", \
-                        "0.022833, 0.026651, 0.034842, 0.052556, 0.095491, 0.21402, 0.54831", \
-                        "0.022856, 0.026663, 0.034860, 0.052551, 0.095509, 0.21402, 0.54830", \
-                        "0.022887, 0.026688, 0.034880, 0.052571, 0.095520, 0.21402, 0.54828", \
-                        "0.022908, 0.026714, 0.034899, 0.052603, 0.095533, 0.21401, 0.54833", \
-                        "0.022930, 0.026718, 0.034923, 0.052577, 0.095530, 0.21400, 0.54827", \
-                        "0.022959, 0.026759, 0.034938, 0.052626, 0.095554, 0.21403, 0.54828");
+                    values ("0.025439, 0.029314, 0.038172, 0.058498, 0.10951, 0.25018, 0.64205", \
+                        "0.025452, 0.029336, 0.038173, 0.058491, 0.10951, 0.25019, 0.64228", \
+                        "0.025465, 0.029350, 0.038196, 0.058508, 0.10948, 0.25018, 0.64227", \
+                        "0.025478, 0.029364, 0.038195, 0.058517, 0.10953, 0.25011, 0.64228", \
+                        "0.025493, 0.029377, 0.038219, 0.058502, 0.10953, 0.25019, 0.64216", \
+                        "0.025506, 0.029384, 0.038230, 0.058525, 0.10953, 0.25019, 0.64228", \
+                        "0.025515, 0.029405, 0.038222, 0.058523, 0.10950, 0.25019, 0.64221");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045382, 0.046727, 0.050725, 0.061954, 0.092314, 0.17335, 0.38917", \
-                        "0.045235, 0.046589, 0.050593, 0.061825, 0.092193, 0.17320, 0.38895", \
-                        "0.045189, 0.046541, 0.050546, 0.061774, 0.092144, 0.17315, 0.38891", \
-                        "0.045796, 0.047152, 0.051154, 0.062383, 0.092723, 0.17373, 0.38951", \
-                        "0.049222, 0.050586, 0.054581, 0.065771, 0.096081, 0.17706, 0.39288", \
-                        "0.061855, 0.063220, 0.067195, 0.078312, 0.10849, 0.18942, 0.40527", \
-                        "0.093770, 0.095100, 0.099027, 0.11001, 0.13995, 0.22060, 0.43637");
+                    values ("0.042058, 0.043481, 0.047556, 0.058833, 0.089219, 0.17019, 0.38591", \
+                        "0.041954, 0.043377, 0.047454, 0.058732, 0.089116, 0.17009, 0.38581", \
+                        "0.041960, 0.043379, 0.047450, 0.058724, 0.089101, 0.17008, 0.38582", \
+                        "0.042508, 0.043940, 0.048018, 0.059271, 0.089653, 0.17062, 0.38637", \
+                        "0.045231, 0.046667, 0.050749, 0.062001, 0.092314, 0.17331, 0.38908", \
+                        "0.055445, 0.056886, 0.060950, 0.072128, 0.10236, 0.18331, 0.39916", \
+                        "0.083122, 0.084537, 0.088534, 0.099568, 0.12956, 0.21026, 0.42605");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11851, 0.11694, 0.11280, 0.10167, 0.071690, -0.0088999, -0.22438", \
-                        "0.11778, 0.11622, 0.11208, 0.10095, 0.070968, -0.0096132, -0.22513", \
-                        "0.11662, 0.11505, 0.11090, 0.099777, 0.069797, -0.010812, -0.22630", \
-                        "0.11523, 0.11366, 0.10950, 0.098364, 0.068365, -0.012240, -0.22769", \
-                        "0.11400, 0.11243, 0.10827, 0.097128, 0.067142, -0.013475, -0.22896", \
-                        "0.11297, 0.11141, 0.10725, 0.096109, 0.066124, -0.014454, -0.22997", \
-                        "0.11210, 0.11053, 0.10636, 0.095233, 0.065242, -0.015285, -0.23079");
+                    values ("0.10220, 0.10065, 0.096512, 0.085402, 0.055416, -0.025206, -0.24069", \
+                        "0.10149, 0.099942, 0.095817, 0.084709, 0.054722, -0.025902, -0.24138", \
+                        "0.10039, 0.098837, 0.094710, 0.083607, 0.053615, -0.027001, -0.24248", \
+                        "0.099054, 0.097502, 0.093364, 0.082236, 0.052246, -0.028373, -0.24384", \
+                        "0.097854, 0.096294, 0.092154, 0.081039, 0.051027, -0.029588, -0.24511", \
+                        "0.096854, 0.095299, 0.091161, 0.080034, 0.050036, -0.030553, -0.24611", \
+                        "0.096020, 0.094462, 0.090324, 0.079199, 0.049217, -0.031344, -0.24690");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.14812, 0.16296, 0.19158, 0.24072, 0.35905, 0.67506, 1.5180", \
-                        "0.15590, 0.17062, 0.19928, 0.24837, 0.36670, 0.68267, 1.5257", \
-                        "0.17440, 0.18913, 0.21769, 0.26681, 0.38512, 0.70113, 1.5442", \
-                        "0.21962, 0.23434, 0.26275, 0.31184, 0.43006, 0.74609, 1.5892", \
-                        "0.33176, 0.34632, 0.37460, 0.42331, 0.54139, 0.85738, 1.7005", \
-                        "0.60855, 0.62279, 0.65070, 0.69896, 0.81659, 1.1322, 1.9755", \
-                        "1.2564, 1.2700, 1.2968, 1.3441, 1.4609, 1.7756, 2.6186");
+                    values ("0.16956, 0.18366, 0.21126, 0.26183, 0.38933, 0.72914, 1.6354", \
+                        "0.17779, 0.19181, 0.21943, 0.26998, 0.39745, 0.73732, 1.6436", \
+                        "0.19697, 0.21106, 0.23847, 0.28897, 0.41650, 0.75630, 1.6627", \
+                        "0.24209, 0.25622, 0.28355, 0.33396, 0.46143, 0.80131, 1.7076", \
+                        "0.35172, 0.36567, 0.39285, 0.44312, 0.57044, 0.91032, 1.8168", \
+                        "0.62110, 0.63461, 0.66153, 0.71147, 0.83839, 1.1781, 2.0847", \
+                        "1.2592, 1.2724, 1.2984, 1.3477, 1.4736, 1.8125, 2.7188");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.6804, 1.6863, 1.6986, 1.7219, 1.7671, 1.8675, 2.1250", \
-                        "1.6839, 1.6898, 1.7021, 1.7252, 1.7706, 1.8710, 2.1284", \
-                        "1.6957, 1.7016, 1.7138, 1.7371, 1.7825, 1.8828, 2.1404", \
-                        "1.7332, 1.7391, 1.7513, 1.7743, 1.8198, 1.9202, 2.1779", \
-                        "1.8368, 1.8427, 1.8549, 1.8781, 1.9230, 2.0229, 2.2804", \
-                        "2.0908, 2.0968, 2.1090, 2.1322, 2.1774, 2.2773, 2.5340", \
-                        "2.6904, 2.6963, 2.7086, 2.7319, 2.7771, 2.8776, 3.1343");
+                    values ("1.5519, 1.5578, 1.5703, 1.5949, 1.6446, 1.7576, 2.0504", \
+                        "1.5554, 1.5612, 1.5739, 1.5984, 1.6481, 1.7611, 2.0540", \
+                        "1.5674, 1.5733, 1.5859, 1.6106, 1.6602, 1.7732, 2.0660", \
+                        "1.6051, 1.6111, 1.6236, 1.6478, 1.6978, 1.8109, 2.1036", \
+                        "1.7089, 1.7147, 1.7271, 1.7517, 1.8009, 1.9137, 2.2062", \
+                        "1.9626, 1.9686, 1.9811, 2.0056, 2.0551, 2.1678, 2.4600", \
+                        "2.5618, 2.5677, 2.5802, 2.6048, 2.6545, 2.7677, 3.0595");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.059391, 0.068296, 0.083319, 0.12695, 0.28632, 0.73832, 1.9466", \
-                        "0.059307, 0.068204, 0.083409, 0.12694, 0.28650, 0.73837, 1.9466", \
-                        "0.059213, 0.068096, 0.083199, 0.12690, 0.28632, 0.73830, 1.9466", \
-                        "0.058977, 0.067890, 0.082973, 0.12676, 0.28636, 0.73813, 1.9464", \
-                        "0.058548, 0.067352, 0.082592, 0.12661, 0.28651, 0.73841, 1.9463", \
-                        "0.057668, 0.066418, 0.082003, 0.12659, 0.28662, 0.73840, 1.9466", \
-                        "0.059528, 0.067088, 0.081131, 0.12628, 0.28656, 0.73870, 1.9465");
+                    values ("0.063589, 0.071325, 0.086381, 0.13713, 0.31366, 0.80442, 2.1156", \
+                        "0.063497, 0.071299, 0.086248, 0.13708, 0.31352, 0.80443, 2.1156", \
+                        "0.063350, 0.071115, 0.086080, 0.13704, 0.31382, 0.80444, 2.1158", \
+                        "0.063150, 0.070923, 0.085902, 0.13700, 0.31364, 0.80427, 2.1155", \
+                        "0.062228, 0.069932, 0.085377, 0.13683, 0.31374, 0.80439, 2.1159", \
+                        "0.060687, 0.068823, 0.084643, 0.13677, 0.31401, 0.80454, 2.1156", \
+                        "0.062834, 0.070014, 0.084726, 0.13691, 0.31353, 0.80472, 2.1160");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022818, 0.026630, 0.034800, 0.052515, 0.095492, 0.21402, 0.54828", \
-                        "0.022833, 0.026651, 0.034842, 0.052556, 0.095491, 0.21402, 0.54831", \
-                        "0.022856, 0.026663, 0.034860, 0.052551, 0.095509, 0.21402, 0.54830", \
-                        "0.022887, 0.026688, 0.034880, 0.052571, 0.095520, 0.21402, 0.54828", \
-                        "0.022908, 0.026714, 0.034899, 0.052603, 0.095533, 0.21401, 0.54833", \
-                        "0.022930, 0.026718, 0.034923, 0.052577, 0.095530, 0.21400, 0.54827", \
-                        "0.022959, 0.026759, 0.034938, 0.052626, 0.095554, 0.21403, 0.54828");
+                    values ("0.025439, 0.029314, 0.038172, 0.058498, 0.10951, 0.25018, 0.64205", \
+                        "0.025452, 0.029336, 0.038173, 0.058491, 0.10951, 0.25019, 0.64228", \
+                        "0.025465, 0.029350, 0.038196, 0.058508, 0.10948, 0.25018, 0.64227", \
+                        "0.025478, 0.029364, 0.038195, 0.058517, 0.10953, 0.25011, 0.64228", \
+                        "0.025493, 0.029377, 0.038219, 0.058502, 0.10953, 0.25019, 0.64216", \
+                        "0.025506, 0.029384, 0.038230, 0.058525, 0.10953, 0.25019, 0.64228", \
+                        "0.025515, 0.029405, 0.038222, 0.058523, 0.10950, 0.25019, 0.64221");
                 }
             }
         }

@@ -58,7 +58,7 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v20") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.025960;
+            value : 0.025959;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045391;
-            rise_capacitance : 0.0045309;
-            fall_capacitance : 0.0045473;
+            capacitance : 0.0045766;
+            rise_capacitance : 0.0045756;
+            fall_capacitance : 0.0045775;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.13936;
+            max_capacitance : 0.12546;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063454, 0.071127, 0.089667, 0.13561, 0.25497, 0.57108, 1.4139", \
-                        "0.070378, 0.078046, 0.096571, 0.14249, 0.26181, 0.57793, 1.4208", \
-                        "0.087081, 0.094727, 0.11320, 0.15899, 0.27831, 0.59459, 1.4375", \
-                        "0.12802, 0.13558, 0.15385, 0.19940, 0.31871, 0.63512, 1.4783", \
-                        "0.22222, 0.23061, 0.24898, 0.29405, 0.41304, 0.72959, 1.5729", \
-                        "0.42253, 0.43335, 0.45462, 0.49950, 0.61768, 0.93376, 1.7772", \
-                        "0.85652, 0.86985, 0.89511, 0.94100, 1.0581, 1.3733, 2.2162");
+                    values ("0.072760, 0.081034, 0.10104, 0.15024, 0.27836, 0.61815, 1.5242", \
+                        "0.079817, 0.088086, 0.10808, 0.15728, 0.28550, 0.62523, 1.5312", \
+                        "0.096587, 0.10483, 0.12475, 0.17389, 0.30216, 0.64197, 1.5480", \
+                        "0.13740, 0.14554, 0.16524, 0.21418, 0.34248, 0.68254, 1.5889", \
+                        "0.23294, 0.24132, 0.26085, 0.30937, 0.43747, 0.77766, 1.6843", \
+                        "0.43463, 0.44498, 0.46603, 0.51418, 0.64158, 0.98158, 1.8883", \
+                        "0.86232, 0.87494, 0.89969, 0.94816, 1.0745, 1.4138, 2.3203");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.38327, 0.38913, 0.40122, 0.42441, 0.46960, 0.57021, 0.82844", \
-                        "0.38816, 0.39403, 0.40614, 0.42929, 0.47448, 0.57511, 0.83326", \
-                        "0.40354, 0.40937, 0.42145, 0.44459, 0.48982, 0.59047, 0.84869", \
-                        "0.44489, 0.45072, 0.46284, 0.48598, 0.53114, 0.63180, 0.88993", \
-                        "0.54606, 0.55188, 0.56396, 0.58705, 0.63216, 0.73273, 0.99086", \
-                        "0.78500, 0.79080, 0.80292, 0.82600, 0.87118, 0.97169, 1.2298", \
-                        "1.3400, 1.3459, 1.3579, 1.3811, 1.4262, 1.5269, 1.7848");
+                    values ("0.37469, 0.38060, 0.39314, 0.41776, 0.46742, 0.58078, 0.87381", \
+                        "0.37981, 0.38569, 0.39820, 0.42289, 0.47251, 0.58591, 0.87894", \
+                        "0.39518, 0.40112, 0.41362, 0.43827, 0.48792, 0.60123, 0.89438", \
+                        "0.43632, 0.44218, 0.45473, 0.47939, 0.52901, 0.64233, 0.93547", \
+                        "0.53708, 0.54295, 0.55543, 0.58003, 0.62957, 0.74285, 1.0360", \
+                        "0.77525, 0.78117, 0.79366, 0.81828, 0.86787, 0.98109, 1.2742", \
+                        "1.3252, 1.3311, 1.3435, 1.3681, 1.4178, 1.5311, 1.8240");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025752, 0.033743, 0.055741, 0.11736, 0.28568, 0.73805, 1.9463", \
-                        "0.025739, 0.033735, 0.055724, 0.11737, 0.28599, 0.73820, 1.9465", \
-                        "0.025727, 0.033783, 0.055723, 0.11734, 0.28600, 0.73801, 1.9461", \
-                        "0.025915, 0.033877, 0.055827, 0.11736, 0.28599, 0.73821, 1.9460", \
-                        "0.031628, 0.038244, 0.057659, 0.11749, 0.28603, 0.73825, 1.9462", \
-                        "0.043644, 0.050042, 0.065661, 0.11927, 0.28612, 0.73826, 1.9465", \
-                        "0.056234, 0.063478, 0.076915, 0.12367, 0.28635, 0.73837, 1.9467");
+                    values ("0.031121, 0.039709, 0.063379, 0.13027, 0.31312, 0.80420, 2.1155", \
+                        "0.031106, 0.039762, 0.063423, 0.13026, 0.31339, 0.80419, 2.1154", \
+                        "0.031147, 0.039794, 0.063431, 0.13026, 0.31342, 0.80421, 2.1154", \
+                        "0.031136, 0.039821, 0.063381, 0.13023, 0.31318, 0.80421, 2.1155", \
+                        "0.035139, 0.042618, 0.064467, 0.13035, 0.31351, 0.80399, 2.1154", \
+                        "0.045800, 0.052340, 0.070569, 0.13143, 0.31371, 0.80417, 2.1153", \
+                        "0.059490, 0.066068, 0.081009, 0.13487, 0.31348, 0.80418, 2.1155");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021771, 0.025568, 0.033881, 0.051834, 0.095129, 0.21391, 0.54834", \
-                        "0.021763, 0.025591, 0.033871, 0.051819, 0.095111, 0.21391, 0.54827", \
-                        "0.021762, 0.025570, 0.033874, 0.051832, 0.095125, 0.21393, 0.54833", \
-                        "0.021754, 0.025572, 0.033876, 0.051853, 0.095132, 0.21392, 0.54828", \
-                        "0.021760, 0.025573, 0.033860, 0.051851, 0.095149, 0.21392, 0.54830", \
-                        "0.021766, 0.025572, 0.033878, 0.051855, 0.095151, 0.21393, 0.54829", \
-                        "0.021759, 0.025608, 0.033886, 0.051827, 0.095153, 0.21390, 0.54833");
+                    values ("0.024996, 0.028882, 0.037754, 0.058206, 0.10938, 0.25011, 0.64227", \
+                        "0.024989, 0.028893, 0.037760, 0.058207, 0.10939, 0.25012, 0.64228", \
+                        "0.024986, 0.028853, 0.037756, 0.058204, 0.10941, 0.25010, 0.64223", \
+                        "0.024986, 0.028883, 0.037758, 0.058177, 0.10939, 0.25018, 0.64224", \
+                        "0.024978, 0.028863, 0.037763, 0.058221, 0.10940, 0.25017, 0.64222", \
+                        "0.024980, 0.028850, 0.037763, 0.058218, 0.10939, 0.25012, 0.64223", \
+                        "0.024976, 0.028838, 0.037756, 0.058187, 0.10938, 0.25011, 0.64226");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032021, 0.033658, 0.038052, 0.049668, 0.080167, 0.16108, 0.37675", \
-                        "0.031995, 0.033628, 0.038019, 0.049628, 0.080121, 0.16105, 0.37671", \
-                        "0.032261, 0.033889, 0.038265, 0.049842, 0.080350, 0.16129, 0.37699", \
-                        "0.034000, 0.035607, 0.039928, 0.051451, 0.081956, 0.16294, 0.37868", \
-                        "0.040185, 0.041731, 0.045956, 0.057368, 0.087809, 0.16884, 0.38464", \
-                        "0.054302, 0.055740, 0.059841, 0.071070, 0.10137, 0.18230, 0.39817", \
-                        "0.083474, 0.084844, 0.088808, 0.099819, 0.12984, 0.21055, 0.42636");
+                    values ("0.028805, 0.030447, 0.034854, 0.046452, 0.076901, 0.15777, 0.37341", \
+                        "0.028779, 0.030420, 0.034824, 0.046422, 0.076879, 0.15776, 0.37339", \
+                        "0.029029, 0.030667, 0.035053, 0.046634, 0.077108, 0.15801, 0.37366", \
+                        "0.030586, 0.032198, 0.036539, 0.048069, 0.078558, 0.15952, 0.37521", \
+                        "0.036209, 0.037771, 0.042028, 0.053460, 0.083906, 0.16493, 0.38069", \
+                        "0.048823, 0.050321, 0.054454, 0.065733, 0.096053, 0.17703, 0.39287", \
+                        "0.074145, 0.075565, 0.079581, 0.090675, 0.12075, 0.20151, 0.41734");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050473, 0.048936, 0.044857, 0.033840, 0.0039010, -0.076735, -0.29234", \
-                        "0.049826, 0.048289, 0.044217, 0.033187, 0.0032471, -0.077393, -0.29301", \
-                        "0.049105, 0.047574, 0.043494, 0.032461, 0.0025019, -0.078133, -0.29370", \
-                        "0.048527, 0.046996, 0.042912, 0.031863, 0.0018916, -0.078713, -0.29430", \
-                        "0.048095, 0.046570, 0.042495, 0.031451, 0.0014705, -0.079156, -0.29474", \
-                        "0.047785, 0.046237, 0.042162, 0.031120, 0.0011451, -0.079484, -0.29506", \
-                        "0.051292, 0.049760, 0.045657, 0.034610, 0.0046221, -0.075958, -0.29152");
+                    values ("0.045081, 0.043562, 0.039487, 0.028447, -0.0015336, -0.082179, -0.29777", \
+                        "0.044531, 0.042997, 0.038922, 0.027895, -0.0020911, -0.082738, -0.29832", \
+                        "0.043873, 0.042344, 0.038262, 0.027224, -0.0027668, -0.083413, -0.29899", \
+                        "0.043305, 0.041776, 0.037692, 0.026645, -0.0033469, -0.083991, -0.29957", \
+                        "0.042890, 0.041353, 0.037275, 0.026222, -0.0037871, -0.084426, -0.30000", \
+                        "0.042562, 0.041040, 0.036961, 0.025899, -0.0041097, -0.084749, -0.30033", \
+                        "0.046032, 0.044489, 0.040405, 0.029341, -0.00066139, -0.081274, -0.29685");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.063454, 0.071127, 0.089667, 0.13561, 0.25497, 0.57108, 1.4139", \
-                        "0.070378, 0.078046, 0.096571, 0.14249, 0.26181, 0.57793, 1.4208", \
-                        "0.087081, 0.094727, 0.11320, 0.15899, 0.27831, 0.59459, 1.4375", \
-                        "0.12802, 0.13558, 0.15385, 0.19940, 0.31871, 0.63512, 1.4783", \
-                        "0.22222, 0.23061, 0.24898, 0.29405, 0.41304, 0.72959, 1.5729", \
-                        "0.42253, 0.43335, 0.45462, 0.49950, 0.61768, 0.93376, 1.7772", \
-                        "0.85652, 0.86985, 0.89511, 0.94100, 1.0581, 1.3733, 2.2162");
+                    values ("0.072760, 0.081034, 0.10104, 0.15024, 0.27836, 0.61815, 1.5242", \
+                        "0.079817, 0.088086, 0.10808, 0.15728, 0.28550, 0.62523, 1.5312", \
+                        "0.096587, 0.10483, 0.12475, 0.17389, 0.30216, 0.64197, 1.5480", \
+                        "0.13740, 0.14554, 0.16524, 0.21418, 0.34248, 0.68254, 1.5889", \
+                        "0.23294, 0.24132, 0.26085, 0.30937, 0.43747, 0.77766, 1.6843", \
+                        "0.43463, 0.44498, 0.46603, 0.51418, 0.64158, 0.98158, 1.8883", \
+                        "0.86232, 0.87494, 0.89969, 0.94816, 1.0745, 1.4138, 2.3203");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.38327, 0.38913, 0.40122, 0.42441, 0.46960, 0.57021, 0.82844", \
-                        "0.38816, 0.39403, 0.40614, 0.42929, 0.47448, 0.57511, 0.83326", \
-                        "0.40354, 0.40937, 0.42145, 0.44459, 0.48982, 0.59047, 0.84869", \
-                        "0.44489, 0.45072, 0.46284, 0.48598, 0.53114, 0.63180, 0.88993", \
-                        "0.54606, 0.55188, 0.56396, 0.58705, 0.63216, 0.73273, 0.99086", \
-                        "0.78500, 0.79080, 0.80292, 0.82600, 0.87118, 0.97169, 1.2298", \
-                        "1.3400, 1.3459, 1.3579, 1.3811, 1.4262, 1.5269, 1.7848");
+                    values ("0.37469, 0.38060, 0.39314, 0.41776, 0.46742, 0.58078, 0.87381", \
+                        "0.37981, 0.38569, 0.39820, 0.42289, 0.47251, 0.58591, 0.87894", \
+                        "0.39518, 0.40112, 0.41362, 0.43827, 0.48792, 0.60123, 0.89438", \
+                        "0.43632, 0.44218, 0.45473, 0.47939, 0.52901, 0.64233, 0.93547", \
+                        "0.53708, 0.54295, 0.55543, 0.58003, 0.62957, 0.74285, 1.0360", \
+                        "0.77525, 0.78117, 0.79366, 0.81828, 0.86787, 0.98109, 1.2742", \
+                        "1.3252, 1.3311, 1.3435, 1.3681, 1.4178, 1.5311, 1.8240");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025752, 0.033743, 0.055741, 0.11736, 0.28568, 0.73805, 1.9463", \
-                        "0.025739, 0.033735, 0.055724, 0.11737, 0.28599, 0.73820, 1.9465", \
-                        "0.025727, 0.033783, 0.055723, 0.11734, 0.28600, 0.73801, 1.9461", \
-                        "0.025915, 0.033877, 0.055827, 0.11736, 0.28599, 0.73821, 1.9460", \
-                        "0.031628, 0.038244, 0.057659, 0.11749, 0.28603, 0.73825, 1.9462", \
-                        "0.043644, 0.050042, 0.065661, 0.11927, 0.28612, 0.73826, 1.9465", \
-                        "0.056234, 0.063478, 0.076915, 0.12367, 0.28635, 0.73837, 1.9467");
+                    values ("0.031121, 0.039709, 0.063379, 0.13027, 0.31312, 0.80420, 2.1155", \
+                        "0.031106, 0.039762, 0.063423, 0.13026, 0.31339, 0.80419, 2.1154", \
+                        "0.031147, 0.039794, 0.063431, 0.13026, 0.31342, 0.80421, 2.1154", \
+                        "0.031136, 0.039821, 0.063381, 0.13023, 0.31318, 0.80421, 2.1155", \
+                        "0.035139, 0.042618, 0.064467, 0.13035, 0.31351, 0.80399, 2.1154", \
+                        "0.045800, 0.052340, 0.070569, 0.13143, 0.31371, 0.80417, 2.1153", \
+                        "0.059490, 0.066068, 0.081009, 0.13487, 0.31348, 0.80418, 2.1155");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021771, 0.025568, 0.033881, 0.051834, 0.095129, 0.21391, 0.54834", \
-                        "0.021763, 0.025591, 0.033871, 0.051819, 0.095111, 0.21391, 0.54827", \
-                        "0.021762, 0.025570, 0.033874, 0.051832, 0.095125, 0.21393, 0.54833", \
-                        "0.021754, 0.025572, 0.033876, 0.051853, 0.095132, 0.21392, 0.54828", \
-                        "0.021760, 0.025573, 0.033860, 0.051851, 0.095149, 0.21392, 0.54830", \
-                        "0.021766, 0.025572, 0.033878, 0.051855, 0.095151, 0.21393, 0.54829", \
-                        "0.021759, 0.025608, 0.033886, 0.051827, 0.095153, 0.21390, 0.54833");
+                    values ("0.024996, 0.028882, 0.037754, 0.058206, 0.10938, 0.25011, 0.64227", \
+                        "0.024989, 0.028893, 0.037760, 0.058207, 0.10939, 0.25012, 0.64228", \
+                        "0.024986, 0.028853, 0.037756, 0.058204, 0.10941, 0.25010, 0.64223", \
+                        "0.024986, 0.028883, 0.037758, 0.058177, 0.10939, 0.25018, 0.64224", \
+                        "0.024978, 0.028863, 0.037763, 0.058221, 0.10940, 0.25017, 0.64222", \
+                        "0.024980, 0.028850, 0.037763, 0.058218, 0.10939, 0.25012, 0.64223", \
+                        "0.024976, 0.028838, 0.037756, 0.058187, 0.10938, 0.25011, 0.64226");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v40") {
         area : 45.043;
         cell_leakage_power : 0.030897;
         leakage_power () {
-            value : 0.035223;
+            value : 0.035224;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046352;
-            rise_capacitance : 0.0046364;
-            fall_capacitance : 0.0046340;
+            capacitance : 0.0046784;
+            rise_capacitance : 0.0046785;
+            fall_capacitance : 0.0046783;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.13935;
+            max_capacitance : 0.12544;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046829, 0.053991, 0.072220, 0.11801, 0.23714, 0.55305, 1.3957", \
-                        "0.052999, 0.060133, 0.078304, 0.12404, 0.24322, 0.55921, 1.4019", \
-                        "0.067837, 0.074867, 0.092877, 0.13852, 0.25783, 0.57400, 1.4168", \
-                        "0.10078, 0.10780, 0.12553, 0.17096, 0.29035, 0.60669, 1.4498", \
-                        "0.16481, 0.17279, 0.19095, 0.23608, 0.35518, 0.67159, 1.5149", \
-                        "0.29419, 0.30451, 0.32511, 0.36999, 0.48841, 0.80470, 1.6481", \
-                        "0.56949, 0.58211, 0.60678, 0.65239, 0.76965, 1.0851, 1.9281");
+                    values ("0.054544, 0.062499, 0.082232, 0.13126, 0.25922, 0.59869, 1.5048", \
+                        "0.060710, 0.068628, 0.088325, 0.13738, 0.26539, 0.60497, 1.5110", \
+                        "0.075510, 0.083347, 0.10286, 0.15194, 0.28015, 0.61986, 1.5260", \
+                        "0.10906, 0.11676, 0.13607, 0.18494, 0.31333, 0.65335, 1.5595", \
+                        "0.17522, 0.18341, 0.20287, 0.25148, 0.37961, 0.71988, 1.6264", \
+                        "0.30727, 0.31725, 0.33787, 0.38606, 0.51380, 0.85381, 1.7606", \
+                        "0.57821, 0.59045, 0.61435, 0.66270, 0.78933, 1.1289, 2.0356");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23500, 0.24086, 0.25297, 0.27610, 0.32125, 0.42184, 0.68003", \
-                        "0.23919, 0.24503, 0.25712, 0.28025, 0.32539, 0.42600, 0.68415", \
-                        "0.25357, 0.25940, 0.27150, 0.29460, 0.33973, 0.44032, 0.69842", \
-                        "0.29158, 0.29742, 0.30950, 0.33260, 0.37771, 0.47832, 0.73649", \
-                        "0.38351, 0.38933, 0.40141, 0.42449, 0.46961, 0.57020, 0.82839", \
-                        "0.58588, 0.59172, 0.60379, 0.62687, 0.67197, 0.77254, 1.0307", \
-                        "0.97287, 0.97873, 0.99080, 1.0139, 1.0591, 1.1598, 1.4181");
+                    values ("0.23921, 0.24514, 0.25766, 0.28230, 0.33189, 0.44519, 0.73832", \
+                        "0.24341, 0.24929, 0.26183, 0.28645, 0.33606, 0.44937, 0.74248", \
+                        "0.25742, 0.26331, 0.27583, 0.30043, 0.35001, 0.46333, 0.75646", \
+                        "0.29502, 0.30089, 0.31337, 0.33798, 0.38757, 0.50089, 0.79402", \
+                        "0.38642, 0.39228, 0.40479, 0.42937, 0.47891, 0.59223, 0.88537", \
+                        "0.58481, 0.59070, 0.60317, 0.62775, 0.67729, 0.79058, 1.0835", \
+                        "0.96200, 0.96791, 0.98043, 1.0050, 1.0547, 1.1682, 1.4613");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021818, 0.030614, 0.054095, 0.11681, 0.28587, 0.73813, 1.9464", \
-                        "0.021764, 0.030633, 0.054099, 0.11673, 0.28588, 0.73804, 1.9464", \
-                        "0.021853, 0.030647, 0.054089, 0.11680, 0.28577, 0.73810, 1.9464", \
-                        "0.023377, 0.031529, 0.054267, 0.11682, 0.28555, 0.73816, 1.9461", \
-                        "0.029770, 0.036598, 0.056709, 0.11720, 0.28584, 0.73803, 1.9463", \
-                        "0.041443, 0.047770, 0.064021, 0.11871, 0.28616, 0.73820, 1.9462", \
-                        "0.054065, 0.060990, 0.074710, 0.12266, 0.28611, 0.73863, 1.9466");
+                    values ("0.027374, 0.036837, 0.061869, 0.12975, 0.31330, 0.80415, 2.1152", \
+                        "0.027363, 0.036847, 0.061765, 0.12978, 0.31334, 0.80397, 2.1155", \
+                        "0.027381, 0.036838, 0.061782, 0.12978, 0.31333, 0.80408, 2.1156", \
+                        "0.028388, 0.037460, 0.062001, 0.12980, 0.31334, 0.80400, 2.1154", \
+                        "0.033679, 0.041483, 0.063822, 0.13026, 0.31306, 0.80425, 2.1154", \
+                        "0.043731, 0.050356, 0.069154, 0.13126, 0.31362, 0.80411, 2.1156", \
+                        "0.056687, 0.063406, 0.078613, 0.13401, 0.31391, 0.80463, 2.1154");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021686, 0.025515, 0.033784, 0.051752, 0.095102, 0.21392, 0.54834", \
-                        "0.021680, 0.025509, 0.033787, 0.051749, 0.095088, 0.21392, 0.54827", \
-                        "0.021682, 0.025500, 0.033794, 0.051776, 0.095104, 0.21390, 0.54833", \
-                        "0.021691, 0.025524, 0.033793, 0.051783, 0.095107, 0.21392, 0.54829", \
-                        "0.021674, 0.025524, 0.033786, 0.051795, 0.095123, 0.21392, 0.54830", \
-                        "0.021687, 0.025490, 0.033811, 0.051805, 0.095126, 0.21389, 0.54829", \
-                        "0.021752, 0.025573, 0.033884, 0.051899, 0.095269, 0.21423, 0.54847");
+                    values ("0.024966, 0.028874, 0.037730, 0.058168, 0.10940, 0.25019, 0.64221", \
+                        "0.024970, 0.028869, 0.037731, 0.058153, 0.10939, 0.25014, 0.64228", \
+                        "0.024961, 0.028865, 0.037737, 0.058177, 0.10940, 0.25018, 0.64225", \
+                        "0.024958, 0.028862, 0.037737, 0.058167, 0.10942, 0.25009, 0.64224", \
+                        "0.024930, 0.028857, 0.037724, 0.058207, 0.10942, 0.25019, 0.64225", \
+                        "0.024930, 0.028787, 0.037724, 0.058159, 0.10940, 0.25018, 0.64215", \
+                        "0.025012, 0.028914, 0.037830, 0.058330, 0.10960, 0.25054, 0.64249");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029700, 0.031404, 0.035882, 0.047516, 0.077952, 0.15881, 0.37445", \
-                        "0.029761, 0.031455, 0.035917, 0.047539, 0.077997, 0.15887, 0.37450", \
-                        "0.030222, 0.031889, 0.036303, 0.047904, 0.078414, 0.15931, 0.37498", \
-                        "0.032365, 0.033987, 0.038349, 0.049891, 0.080404, 0.16140, 0.37713", \
-                        "0.037763, 0.039323, 0.043578, 0.055012, 0.085477, 0.16651, 0.38231", \
-                        "0.049871, 0.051323, 0.055459, 0.066739, 0.097048, 0.17803, 0.39389", \
-                        "0.075627, 0.077004, 0.080990, 0.092046, 0.12212, 0.20286, 0.41868");
+                    values ("0.026504, 0.028214, 0.032686, 0.044264, 0.074642, 0.15547, 0.37108", \
+                        "0.026538, 0.028239, 0.032703, 0.044287, 0.074679, 0.15551, 0.37113", \
+                        "0.026994, 0.028661, 0.033081, 0.044666, 0.075112, 0.15599, 0.37162", \
+                        "0.028996, 0.030631, 0.034997, 0.046548, 0.077038, 0.15799, 0.37367", \
+                        "0.034039, 0.035616, 0.039893, 0.051348, 0.081807, 0.16283, 0.37858", \
+                        "0.045034, 0.046543, 0.050714, 0.062031, 0.092377, 0.17336, 0.38919", \
+                        "0.067431, 0.068871, 0.072902, 0.084037, 0.11415, 0.19496, 0.41081");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045463, 0.043947, 0.039889, 0.028877, -0.0011025, -0.081761, -0.29726", \
-                        "0.044633, 0.043105, 0.039046, 0.028030, -0.0019695, -0.082620, -0.29811", \
-                        "0.043908, 0.042380, 0.038312, 0.027284, -0.0027076, -0.083358, -0.29892", \
-                        "0.043384, 0.041861, 0.037790, 0.026744, -0.0032465, -0.083894, -0.29939", \
-                        "0.043097, 0.041570, 0.037498, 0.026460, -0.0035498, -0.084188, -0.29975", \
-                        "0.045386, 0.043858, 0.039790, 0.028759, -0.0012589, -0.081896, -0.29747", \
-                        "0.050508, 0.048984, 0.044887, 0.033839, 0.0038583, -0.076778, -0.29232");
+                    values ("0.041437, 0.039920, 0.035864, 0.024824, -0.0051873, -0.085844, -0.30142", \
+                        "0.040700, 0.039181, 0.035117, 0.024079, -0.0059342, -0.086592, -0.30217", \
+                        "0.039990, 0.038472, 0.034404, 0.023349, -0.0066675, -0.087321, -0.30290", \
+                        "0.039453, 0.037929, 0.033851, 0.022798, -0.0072229, -0.087874, -0.30345", \
+                        "0.039202, 0.037674, 0.033598, 0.022542, -0.0074897, -0.088138, -0.30371", \
+                        "0.041215, 0.039691, 0.035609, 0.024553, -0.0054727, -0.086116, -0.30169", \
+                        "0.045558, 0.044032, 0.039952, 0.028882, -0.0011344, -0.081772, -0.29734");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046829, 0.053991, 0.072220, 0.11801, 0.23714, 0.55305, 1.3957", \
-                        "0.052999, 0.060133, 0.078304, 0.12404, 0.24322, 0.55921, 1.4019", \
-                        "0.067837, 0.074867, 0.092877, 0.13852, 0.25783, 0.57400, 1.4168", \
-                        "0.10078, 0.10780, 0.12553, 0.17096, 0.29035, 0.60669, 1.4498", \
-                        "0.16481, 0.17279, 0.19095, 0.23608, 0.35518, 0.67159, 1.5149", \
-                        "0.29419, 0.30451, 0.32511, 0.36999, 0.48841, 0.80470, 1.6481", \
-                        "0.56949, 0.58211, 0.60678, 0.65239, 0.76965, 1.0851, 1.9281");
+                    values ("0.054544, 0.062499, 0.082232, 0.13126, 0.25922, 0.59869, 1.5048", \
+                        "0.060710, 0.068628, 0.088325, 0.13738, 0.26539, 0.60497, 1.5110", \
+                        "0.075510, 0.083347, 0.10286, 0.15194, 0.28015, 0.61986, 1.5260", \
+                        "0.10906, 0.11676, 0.13607, 0.18494, 0.31333, 0.65335, 1.5595", \
+                        "0.17522, 0.18341, 0.20287, 0.25148, 0.37961, 0.71988, 1.6264", \
+                        "0.30727, 0.31725, 0.33787, 0.38606, 0.51380, 0.85381, 1.7606", \
+                        "0.57821, 0.59045, 0.61435, 0.66270, 0.78933, 1.1289, 2.0356");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23500, 0.24086, 0.25297, 0.27610, 0.32125, 0.42184, 0.68003", \
-                        "0.23919, 0.24503, 0.25712, 0.28025, 0.32539, 0.42600, 0.68415", \
-                        "0.25357, 0.25940, 0.27150, 0.29460, 0.33973, 0.44032, 0.69842", \
-                        "0.29158, 0.29742, 0.30950, 0.33260, 0.37771, 0.47832, 0.73649", \
-                        "0.38351, 0.38933, 0.40141, 0.42449, 0.46961, 0.57020, 0.82839", \
-                        "0.58588, 0.59172, 0.60379, 0.62687, 0.67197, 0.77254, 1.0307", \
-                        "0.97287, 0.97873, 0.99080, 1.0139, 1.0591, 1.1598, 1.4181");
+                    values ("0.23921, 0.24514, 0.25766, 0.28230, 0.33189, 0.44519, 0.73832", \
+                        "0.24341, 0.24929, 0.26183, 0.28645, 0.33606, 0.44937, 0.74248", \
+                        "0.25742, 0.26331, 0.27583, 0.30043, 0.35001, 0.46333, 0.75646", \
+                        "0.29502, 0.30089, 0.31337, 0.33798, 0.38757, 0.50089, 0.79402", \
+                        "0.38642, 0.39228, 0.40479, 0.42937, 0.47891, 0.59223, 0.88537", \
+                        "0.58481, 0.59070, 0.60317, 0.62775, 0.67729, 0.79058, 1.0835", \
+                        "0.96200, 0.96791, 0.98043, 1.0050, 1.0547, 1.1682, 1.4613");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021818, 0.030614, 0.054095, 0.11681, 0.28587, 0.73813, 1.9464", \
-                        "0.021764, 0.030633, 0.054099, 0.11673, 0.28588, 0.73804, 1.9464", \
-                        "0.021853, 0.030647, 0.054089, 0.11680, 0.28577, 0.73810, 1.9464", \
-                        "0.023377, 0.031529, 0.054267, 0.11682, 0.28555, 0.73816, 1.9461", \
-                        "0.029770, 0.036598, 0.056709, 0.11720, 0.28584, 0.73803, 1.9463", \
-                        "0.041443, 0.047770, 0.064021, 0.11871, 0.28616, 0.73820, 1.9462", \
-                        "0.054065, 0.060990, 0.074710, 0.12266, 0.28611, 0.73863, 1.9466");
+                    values ("0.027374, 0.036837, 0.061869, 0.12975, 0.31330, 0.80415, 2.1152", \
+                        "0.027363, 0.036847, 0.061765, 0.12978, 0.31334, 0.80397, 2.1155", \
+                        "0.027381, 0.036838, 0.061782, 0.12978, 0.31333, 0.80408, 2.1156", \
+                        "0.028388, 0.037460, 0.062001, 0.12980, 0.31334, 0.80400, 2.1154", \
+                        "0.033679, 0.041483, 0.063822, 0.13026, 0.31306, 0.80425, 2.1154", \
+                        "0.043731, 0.050356, 0.069154, 0.13126, 0.31362, 0.80411, 2.1156", \
+                        "0.056687, 0.063406, 0.078613, 0.13401, 0.31391, 0.80463, 2.1154");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021686, 0.025515, 0.033784, 0.051752, 0.095102, 0.21392, 0.54834", \
-                        "0.021680, 0.025509, 0.033787, 0.051749, 0.095088, 0.21392, 0.54827", \
-                        "0.021682, 0.025500, 0.033794, 0.051776, 0.095104, 0.21390, 0.54833", \
-                        "0.021691, 0.025524, 0.033793, 0.051783, 0.095107, 0.21392, 0.54829", \
-                        "0.021674, 0.025524, 0.033786, 0.051795, 0.095123, 0.21392, 0.54830", \
-                        "0.021687, 0.025490, 0.033811, 0.051805, 0.095126, 0.21389, 0.54829", \
-                        "0.021752, 0.025573, 0.033884, 0.051899, 0.095269, 0.21423, 0.54847");
+                    values ("0.024966, 0.028874, 0.037730, 0.058168, 0.10940, 0.25019, 0.64221", \
+                        "0.024970, 0.028869, 0.037731, 0.058153, 0.10939, 0.25014, 0.64228", \
+                        "0.024961, 0.028865, 0.037737, 0.058177, 0.10940, 0.25018, 0.64225", \
+                        "0.024958, 0.028862, 0.037737, 0.058167, 0.10942, 0.25009, 0.64224", \
+                        "0.024930, 0.028857, 0.037724, 0.058207, 0.10942, 0.25019, 0.64225", \
+                        "0.024930, 0.028787, 0.037724, 0.058159, 0.10940, 0.25018, 0.64215", \
+                        "0.025012, 0.028914, 0.037830, 0.058330, 0.10960, 0.25054, 0.64249");
                 }
             }
         }

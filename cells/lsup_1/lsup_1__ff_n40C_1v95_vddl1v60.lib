@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047153;
-            rise_capacitance : 0.0047196;
-            fall_capacitance : 0.0047109;
+            capacitance : 0.0047584;
+            rise_capacitance : 0.0047586;
+            fall_capacitance : 0.0047582;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.13936;
+            max_capacitance : 0.12544;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.040046, 0.047160, 0.065308, 0.11091, 0.22989, 0.54575, 1.3884", \
-                        "0.045510, 0.052544, 0.070594, 0.11621, 0.23524, 0.55125, 1.3940", \
-                        "0.057968, 0.064876, 0.082757, 0.12834, 0.24766, 0.56377, 1.4066", \
-                        "0.080977, 0.087949, 0.10570, 0.15110, 0.27045, 0.58678, 1.4297", \
-                        "0.12155, 0.12925, 0.14725, 0.19244, 0.31168, 0.62816, 1.4713", \
-                        "0.19727, 0.20730, 0.22740, 0.27227, 0.39084, 0.70730, 1.5507", \
-                        "0.35247, 0.36491, 0.38887, 0.43423, 0.55159, 0.86720, 1.7107");
+                    values ("0.047502, 0.055408, 0.075006, 0.12382, 0.25166, 0.59105, 1.4970", \
+                        "0.052927, 0.060787, 0.080325, 0.12923, 0.25713, 0.59659, 1.5027", \
+                        "0.065425, 0.073149, 0.092556, 0.14156, 0.26967, 0.60941, 1.5155", \
+                        "0.089119, 0.096826, 0.11618, 0.16504, 0.29335, 0.63337, 1.5396", \
+                        "0.13159, 0.13966, 0.15906, 0.20776, 0.33608, 0.67624, 1.5828", \
+                        "0.21089, 0.22048, 0.24081, 0.28906, 0.41691, 0.75726, 1.6640", \
+                        "0.36433, 0.37608, 0.39942, 0.44762, 0.57433, 0.91418, 1.8210");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19048, 0.19632, 0.20844, 0.23157, 0.27668, 0.37728, 0.63550", \
-                        "0.19375, 0.19959, 0.21169, 0.23479, 0.27990, 0.38052, 0.63866", \
-                        "0.20663, 0.21245, 0.22454, 0.24763, 0.29273, 0.39335, 0.65157", \
-                        "0.24089, 0.24671, 0.25876, 0.28187, 0.32696, 0.42757, 0.68579", \
-                        "0.31784, 0.32367, 0.33575, 0.35880, 0.40391, 0.50455, 0.76269", \
-                        "0.45710, 0.46295, 0.47506, 0.49823, 0.54349, 0.64420, 0.90234", \
-                        "0.70473, 0.71056, 0.72263, 0.74574, 0.79090, 0.89162, 1.1503");
+                    values ("0.19797, 0.20389, 0.21644, 0.24107, 0.29067, 0.40398, 0.69710", \
+                        "0.20103, 0.20693, 0.21945, 0.24407, 0.29364, 0.40698, 0.70005", \
+                        "0.21337, 0.21925, 0.23177, 0.25637, 0.30593, 0.41927, 0.71233", \
+                        "0.24721, 0.25310, 0.26559, 0.29017, 0.33973, 0.45303, 0.74620", \
+                        "0.32263, 0.32853, 0.34101, 0.36557, 0.41515, 0.52847, 0.82145", \
+                        "0.45775, 0.46367, 0.47622, 0.50089, 0.55067, 0.66412, 0.95712", \
+                        "0.69722, 0.70310, 0.71561, 0.74024, 0.78992, 0.90346, 1.1972");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020948, 0.030002, 0.053646, 0.11644, 0.28548, 0.73782, 1.9462", \
-                        "0.020955, 0.029995, 0.053656, 0.11654, 0.28577, 0.73791, 1.9462", \
-                        "0.021100, 0.030052, 0.053653, 0.11648, 0.28549, 0.73804, 1.9462", \
-                        "0.022809, 0.031145, 0.054103, 0.11658, 0.28570, 0.73813, 1.9464", \
-                        "0.028200, 0.035342, 0.056052, 0.11721, 0.28572, 0.73815, 1.9463", \
-                        "0.039465, 0.045683, 0.062486, 0.11837, 0.28589, 0.73815, 1.9464", \
-                        "0.052014, 0.058986, 0.072738, 0.12177, 0.28623, 0.73828, 1.9467");
+                    values ("0.026585, 0.036180, 0.061441, 0.12960, 0.31329, 0.80413, 2.1154", \
+                        "0.026604, 0.036195, 0.061441, 0.12960, 0.31318, 0.80415, 2.1155", \
+                        "0.026664, 0.036236, 0.061393, 0.12957, 0.31312, 0.80406, 2.1155", \
+                        "0.028057, 0.037234, 0.061934, 0.12962, 0.31312, 0.80395, 2.1153", \
+                        "0.032506, 0.040527, 0.063425, 0.13023, 0.31338, 0.80402, 2.1154", \
+                        "0.042279, 0.048942, 0.068100, 0.13098, 0.31378, 0.80446, 2.1156", \
+                        "0.054369, 0.060966, 0.076781, 0.13320, 0.31395, 0.80462, 2.1155");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021667, 0.025480, 0.033750, 0.051731, 0.095106, 0.21389, 0.54831", \
-                        "0.021667, 0.025496, 0.033762, 0.051721, 0.095102, 0.21389, 0.54833", \
-                        "0.021667, 0.025490, 0.033770, 0.051768, 0.095105, 0.21389, 0.54834", \
-                        "0.021669, 0.025497, 0.033746, 0.051742, 0.095120, 0.21389, 0.54832", \
-                        "0.021659, 0.025494, 0.033751, 0.051755, 0.095120, 0.21392, 0.54829", \
-                        "0.021763, 0.025619, 0.033942, 0.051983, 0.095425, 0.21405, 0.54834", \
-                        "0.021730, 0.025546, 0.033845, 0.051876, 0.095248, 0.21424, 0.54897");
+                    values ("0.024967, 0.028835, 0.037706, 0.058196, 0.10940, 0.25018, 0.64224", \
+                        "0.024970, 0.028848, 0.037725, 0.058202, 0.10942, 0.25018, 0.64228", \
+                        "0.024959, 0.028829, 0.037725, 0.058165, 0.10938, 0.25016, 0.64228", \
+                        "0.024949, 0.028838, 0.037738, 0.058219, 0.10943, 0.25019, 0.64226", \
+                        "0.024925, 0.028824, 0.037700, 0.058205, 0.10943, 0.25018, 0.64219", \
+                        "0.025086, 0.028980, 0.037918, 0.058513, 0.10978, 0.25029, 0.64219", \
+                        "0.025039, 0.028924, 0.037850, 0.058350, 0.10963, 0.25067, 0.64298");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028776, 0.030502, 0.034997, 0.046603, 0.076998, 0.15783, 0.37345", \
-                        "0.028873, 0.030577, 0.035041, 0.046655, 0.077073, 0.15792, 0.37356", \
-                        "0.029351, 0.031024, 0.035451, 0.047050, 0.077531, 0.15845, 0.37411", \
-                        "0.031183, 0.032822, 0.037176, 0.048726, 0.079250, 0.16022, 0.37595", \
-                        "0.035768, 0.037344, 0.041613, 0.053072, 0.083554, 0.16457, 0.38035", \
-                        "0.046267, 0.047750, 0.051891, 0.063194, 0.093556, 0.17454, 0.39040", \
-                        "0.069295, 0.070684, 0.074685, 0.085780, 0.11589, 0.19669, 0.41254");
+                    values ("0.025607, 0.027333, 0.031809, 0.043351, 0.073690, 0.15449, 0.37010", \
+                        "0.025667, 0.027375, 0.031839, 0.043399, 0.073768, 0.15458, 0.37019", \
+                        "0.026155, 0.027835, 0.032269, 0.043855, 0.074290, 0.15515, 0.37079", \
+                        "0.027903, 0.029544, 0.033913, 0.045471, 0.075957, 0.15689, 0.37257", \
+                        "0.032191, 0.033778, 0.038073, 0.049541, 0.080010, 0.16101, 0.37676", \
+                        "0.041873, 0.043393, 0.047567, 0.058913, 0.089287, 0.17029, 0.38610", \
+                        "0.062141, 0.063597, 0.067650, 0.078818, 0.10898, 0.18984, 0.40567");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046410, 0.044887, 0.040838, 0.029832, -0.00017091, -0.080826, -0.29643", \
-                        "0.045377, 0.043853, 0.039795, 0.028779, -0.0012337, -0.081885, -0.29739", \
-                        "0.044602, 0.043077, 0.039011, 0.027973, -0.0020366, -0.082665, -0.29823", \
-                        "0.044046, 0.042522, 0.038461, 0.027416, -0.0025957, -0.083240, -0.29881", \
-                        "0.044795, 0.043261, 0.039193, 0.028141, -0.0018620, -0.082500, -0.29806", \
-                        "0.046942, 0.045422, 0.041346, 0.030291, 0.00027830, -0.080357, -0.29591", \
-                        "0.051437, 0.049906, 0.045824, 0.034769, 0.0047733, -0.075864, -0.29142");
+                    values ("0.042723, 0.041208, 0.037148, 0.026124, -0.0039024, -0.084563, -0.30014", \
+                        "0.041776, 0.040258, 0.036194, 0.025152, -0.0048710, -0.085524, -0.30110", \
+                        "0.040966, 0.039445, 0.035379, 0.024327, -0.0057074, -0.086364, -0.30193", \
+                        "0.040413, 0.038886, 0.034819, 0.023763, -0.0062721, -0.086928, -0.30249", \
+                        "0.041076, 0.039551, 0.035480, 0.024417, -0.0056201, -0.086264, -0.30183", \
+                        "0.042849, 0.041326, 0.037245, 0.026176, -0.0038526, -0.084501, -0.30006", \
+                        "0.046648, 0.045104, 0.041018, 0.029946, -0.000078934, -0.080711, -0.29628");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.040046, 0.047160, 0.065308, 0.11091, 0.22989, 0.54575, 1.3884", \
-                        "0.045510, 0.052544, 0.070594, 0.11621, 0.23524, 0.55125, 1.3940", \
-                        "0.057968, 0.064876, 0.082757, 0.12834, 0.24766, 0.56377, 1.4066", \
-                        "0.080977, 0.087949, 0.10570, 0.15110, 0.27045, 0.58678, 1.4297", \
-                        "0.12155, 0.12925, 0.14725, 0.19244, 0.31168, 0.62816, 1.4713", \
-                        "0.19727, 0.20730, 0.22740, 0.27227, 0.39084, 0.70730, 1.5507", \
-                        "0.35247, 0.36491, 0.38887, 0.43423, 0.55159, 0.86720, 1.7107");
+                    values ("0.047502, 0.055408, 0.075006, 0.12382, 0.25166, 0.59105, 1.4970", \
+                        "0.052927, 0.060787, 0.080325, 0.12923, 0.25713, 0.59659, 1.5027", \
+                        "0.065425, 0.073149, 0.092556, 0.14156, 0.26967, 0.60941, 1.5155", \
+                        "0.089119, 0.096826, 0.11618, 0.16504, 0.29335, 0.63337, 1.5396", \
+                        "0.13159, 0.13966, 0.15906, 0.20776, 0.33608, 0.67624, 1.5828", \
+                        "0.21089, 0.22048, 0.24081, 0.28906, 0.41691, 0.75726, 1.6640", \
+                        "0.36433, 0.37608, 0.39942, 0.44762, 0.57433, 0.91418, 1.8210");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.19048, 0.19632, 0.20844, 0.23157, 0.27668, 0.37728, 0.63550", \
-                        "0.19375, 0.19959, 0.21169, 0.23479, 0.27990, 0.38052, 0.63866", \
-                        "0.20663, 0.21245, 0.22454, 0.24763, 0.29273, 0.39335, 0.65157", \
-                        "0.24089, 0.24671, 0.25876, 0.28187, 0.32696, 0.42757, 0.68579", \
-                        "0.31784, 0.32367, 0.33575, 0.35880, 0.40391, 0.50455, 0.76269", \
-                        "0.45710, 0.46295, 0.47506, 0.49823, 0.54349, 0.64420, 0.90234", \
-                        "0.70473, 0.71056, 0.72263, 0.74574, 0.79090, 0.89162, 1.1503");
+                    values ("0.19797, 0.20389, 0.21644, 0.24107, 0.29067, 0.40398, 0.69710", \
+                        "0.20103, 0.20693, 0.21945, 0.24407, 0.29364, 0.40698, 0.70005", \
+                        "0.21337, 0.21925, 0.23177, 0.25637, 0.30593, 0.41927, 0.71233", \
+                        "0.24721, 0.25310, 0.26559, 0.29017, 0.33973, 0.45303, 0.74620", \
+                        "0.32263, 0.32853, 0.34101, 0.36557, 0.41515, 0.52847, 0.82145", \
+                        "0.45775, 0.46367, 0.47622, 0.50089, 0.55067, 0.66412, 0.95712", \
+                        "0.69722, 0.70310, 0.71561, 0.74024, 0.78992, 0.90346, 1.1972");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020948, 0.030002, 0.053646, 0.11644, 0.28548, 0.73782, 1.9462", \
-                        "0.020955, 0.029995, 0.053656, 0.11654, 0.28577, 0.73791, 1.9462", \
-                        "0.021100, 0.030052, 0.053653, 0.11648, 0.28549, 0.73804, 1.9462", \
-                        "0.022809, 0.031145, 0.054103, 0.11658, 0.28570, 0.73813, 1.9464", \
-                        "0.028200, 0.035342, 0.056052, 0.11721, 0.28572, 0.73815, 1.9463", \
-                        "0.039465, 0.045683, 0.062486, 0.11837, 0.28589, 0.73815, 1.9464", \
-                        "0.052014, 0.058986, 0.072738, 0.12177, 0.28623, 0.73828, 1.9467");
+                    values ("0.026585, 0.036180, 0.061441, 0.12960, 0.31329, 0.80413, 2.1154", \
+                        "0.026604, 0.036195, 0.061441, 0.12960, 0.31318, 0.80415, 2.1155", \
+                        "0.026664, 0.036236, 0.061393, 0.12957, 0.31312, 0.80406, 2.1155", \
+                        "0.028057, 0.037234, 0.061934, 0.12962, 0.31312, 0.80395, 2.1153", \
+                        "0.032506, 0.040527, 0.063425, 0.13023, 0.31338, 0.80402, 2.1154", \
+                        "0.042279, 0.048942, 0.068100, 0.13098, 0.31378, 0.80446, 2.1156", \
+                        "0.054369, 0.060966, 0.076781, 0.13320, 0.31395, 0.80462, 2.1155");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021667, 0.025480, 0.033750, 0.051731, 0.095106, 0.21389, 0.54831", \
-                        "0.021667, 0.025496, 0.033762, 0.051721, 0.095102, 0.21389, 0.54833", \
-                        "0.021667, 0.025490, 0.033770, 0.051768, 0.095105, 0.21389, 0.54834", \
-                        "0.021669, 0.025497, 0.033746, 0.051742, 0.095120, 0.21389, 0.54832", \
-                        "0.021659, 0.025494, 0.033751, 0.051755, 0.095120, 0.21392, 0.54829", \
-                        "0.021763, 0.025619, 0.033942, 0.051983, 0.095425, 0.21405, 0.54834", \
-                        "0.021730, 0.025546, 0.033845, 0.051876, 0.095248, 0.21424, 0.54897");
+                    values ("0.024967, 0.028835, 0.037706, 0.058196, 0.10940, 0.25018, 0.64224", \
+                        "0.024970, 0.028848, 0.037725, 0.058202, 0.10942, 0.25018, 0.64228", \
+                        "0.024959, 0.028829, 0.037725, 0.058165, 0.10938, 0.25016, 0.64228", \
+                        "0.024949, 0.028838, 0.037738, 0.058219, 0.10943, 0.25019, 0.64226", \
+                        "0.024925, 0.028824, 0.037700, 0.058205, 0.10943, 0.25018, 0.64219", \
+                        "0.025086, 0.028980, 0.037918, 0.058513, 0.10978, 0.25029, 0.64219", \
+                        "0.025039, 0.028924, 0.037850, 0.058350, 0.10963, 0.25067, 0.64298");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047798;
-            rise_capacitance : 0.0047803;
-            fall_capacitance : 0.0047793;
+            capacitance : 0.0048228;
+            rise_capacitance : 0.0048230;
+            fall_capacitance : 0.0048225;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.13935;
+            max_capacitance : 0.12540;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036375, 0.043479, 0.061537, 0.10701, 0.22591, 0.54170, 1.3843", \
-                        "0.041149, 0.048158, 0.066122, 0.11167, 0.23074, 0.54664, 1.3894", \
-                        "0.050705, 0.057599, 0.075405, 0.12095, 0.24023, 0.55626, 1.3992", \
-                        "0.065472, 0.072400, 0.090170, 0.13564, 0.25491, 0.57125, 1.4142", \
-                        "0.087773, 0.095250, 0.11316, 0.15841, 0.27774, 0.59420, 1.4375", \
-                        "0.12146, 0.13114, 0.15082, 0.19572, 0.31448, 0.63104, 1.4744", \
-                        "0.18042, 0.19249, 0.21608, 0.26124, 0.37888, 0.69467, 1.5381");
+                    values ("0.043864, 0.051756, 0.071225, 0.11995, 0.24764, 0.58709, 1.4930", \
+                        "0.048588, 0.056379, 0.075866, 0.12469, 0.25248, 0.59205, 1.4980", \
+                        "0.058204, 0.065893, 0.085235, 0.13421, 0.26234, 0.60197, 1.5080", \
+                        "0.073508, 0.081230, 0.10063, 0.14959, 0.27792, 0.61785, 1.5241", \
+                        "0.097496, 0.10547, 0.12485, 0.17363, 0.30212, 0.64227, 1.5486", \
+                        "0.13494, 0.14437, 0.16456, 0.21282, 0.34085, 0.68127, 1.5878", \
+                        "0.19627, 0.20772, 0.23044, 0.27855, 0.40549, 0.74535, 1.6522");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17069, 0.17654, 0.18865, 0.21177, 0.25688, 0.35747, 0.61562", \
-                        "0.17310, 0.17893, 0.19103, 0.21412, 0.25922, 0.35983, 0.61798", \
-                        "0.18450, 0.19031, 0.20238, 0.22547, 0.27055, 0.37118, 0.62934", \
-                        "0.21448, 0.22030, 0.23240, 0.25545, 0.30054, 0.40115, 0.65936", \
-                        "0.27069, 0.27650, 0.28859, 0.31164, 0.35673, 0.45737, 0.71557", \
-                        "0.36337, 0.36921, 0.38132, 0.40449, 0.44979, 0.55082, 0.80912", \
-                        "0.52425, 0.53009, 0.54217, 0.56528, 0.61045, 0.71127, 0.97013");
+                    values ("0.17967, 0.18558, 0.19814, 0.22278, 0.27237, 0.38569, 0.67882", \
+                        "0.18166, 0.18754, 0.20008, 0.22469, 0.27427, 0.38761, 0.68064", \
+                        "0.19244, 0.19833, 0.21083, 0.23542, 0.28499, 0.39831, 0.69145", \
+                        "0.22196, 0.22787, 0.24035, 0.26491, 0.31448, 0.42781, 0.72081", \
+                        "0.27651, 0.28238, 0.29488, 0.31940, 0.36894, 0.48230, 0.77547", \
+                        "0.36607, 0.37199, 0.38455, 0.40925, 0.45908, 0.57299, 0.86621", \
+                        "0.52254, 0.52844, 0.54097, 0.56562, 0.61531, 0.72902, 1.0229");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020673, 0.029736, 0.053455, 0.11637, 0.28551, 0.73780, 1.9463", \
-                        "0.020679, 0.029763, 0.053462, 0.11637, 0.28554, 0.73781, 1.9459", \
-                        "0.021007, 0.029896, 0.053450, 0.11648, 0.28552, 0.73809, 1.9459", \
-                        "0.022345, 0.030877, 0.054067, 0.11669, 0.28580, 0.73808, 1.9464", \
-                        "0.026943, 0.034252, 0.055555, 0.11717, 0.28582, 0.73789, 1.9463", \
-                        "0.037521, 0.043846, 0.061308, 0.11819, 0.28620, 0.73830, 1.9463", \
-                        "0.050721, 0.057594, 0.071561, 0.12133, 0.28632, 0.73863, 1.9467");
+                    values ("0.026318, 0.035893, 0.061162, 0.12952, 0.31303, 0.80415, 2.1153", \
+                        "0.026322, 0.035929, 0.061251, 0.12957, 0.31303, 0.80397, 2.1155", \
+                        "0.026557, 0.036025, 0.061251, 0.12953, 0.31312, 0.80416, 2.1153", \
+                        "0.027804, 0.037055, 0.061865, 0.12963, 0.31328, 0.80407, 2.1155", \
+                        "0.031554, 0.039732, 0.063124, 0.13018, 0.31360, 0.80415, 2.1155", \
+                        "0.040983, 0.047596, 0.067332, 0.13089, 0.31387, 0.80452, 2.1152", \
+                        "0.052804, 0.058996, 0.075354, 0.13289, 0.31381, 0.80484, 2.1161");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021648, 0.025485, 0.033747, 0.051730, 0.095086, 0.21390, 0.54828", \
-                        "0.021645, 0.025466, 0.033762, 0.051739, 0.095082, 0.21392, 0.54827", \
-                        "0.021651, 0.025473, 0.033730, 0.051769, 0.095102, 0.21390, 0.54828", \
-                        "0.021648, 0.025483, 0.033762, 0.051779, 0.095118, 0.21392, 0.54831", \
-                        "0.021665, 0.025472, 0.033769, 0.051764, 0.095103, 0.21392, 0.54829", \
-                        "0.021766, 0.025632, 0.033923, 0.052009, 0.095536, 0.21451, 0.54848", \
-                        "0.021727, 0.025570, 0.033837, 0.051880, 0.095291, 0.21431, 0.54934");
+                    values ("0.024964, 0.028842, 0.037743, 0.058207, 0.10940, 0.25009, 0.64223", \
+                        "0.024943, 0.028837, 0.037736, 0.058168, 0.10939, 0.25017, 0.64204", \
+                        "0.024949, 0.028842, 0.037739, 0.058215, 0.10942, 0.25018, 0.64226", \
+                        "0.024942, 0.028848, 0.037722, 0.058198, 0.10943, 0.25013, 0.64219", \
+                        "0.024877, 0.028767, 0.037664, 0.058159, 0.10935, 0.25017, 0.64223", \
+                        "0.025116, 0.029033, 0.037998, 0.058536, 0.10998, 0.25076, 0.64237", \
+                        "0.025081, 0.028976, 0.037910, 0.058445, 0.10976, 0.25080, 0.64357");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028249, 0.029983, 0.034477, 0.046063, 0.076419, 0.15724, 0.37286", \
-                        "0.028299, 0.030009, 0.034479, 0.046083, 0.076493, 0.15735, 0.37297", \
-                        "0.028654, 0.030328, 0.034751, 0.046365, 0.076844, 0.15775, 0.37340", \
-                        "0.030185, 0.031819, 0.036194, 0.047756, 0.078268, 0.15923, 0.37493", \
-                        "0.034207, 0.035778, 0.040058, 0.051545, 0.082022, 0.16304, 0.37882", \
-                        "0.043545, 0.045042, 0.049224, 0.060552, 0.090926, 0.17193, 0.38776", \
-                        "0.064764, 0.066152, 0.070187, 0.081293, 0.11144, 0.19230, 0.40814");
+                    values ("0.025093, 0.026821, 0.031291, 0.042806, 0.073121, 0.15391, 0.36952", \
+                        "0.025121, 0.026830, 0.031292, 0.042843, 0.073198, 0.15401, 0.36962", \
+                        "0.025509, 0.027187, 0.031625, 0.043210, 0.073636, 0.15449, 0.37012", \
+                        "0.026961, 0.028604, 0.032981, 0.044546, 0.075030, 0.15596, 0.37162", \
+                        "0.030734, 0.032319, 0.036618, 0.048104, 0.078583, 0.15958, 0.37531", \
+                        "0.039456, 0.040987, 0.045186, 0.056537, 0.086943, 0.16794, 0.38374", \
+                        "0.058774, 0.060224, 0.064295, 0.075477, 0.10566, 0.18655, 0.40238");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048968, 0.047441, 0.043388, 0.032383, 0.0023840, -0.078277, -0.29390", \
-                        "0.047754, 0.046224, 0.042162, 0.031144, 0.0011235, -0.079521, -0.29510", \
-                        "0.046918, 0.045375, 0.041314, 0.030276, 0.00024971, -0.080406, -0.29601", \
-                        "0.046696, 0.045171, 0.041102, 0.030061, 0.000041190, -0.080608, -0.29617", \
-                        "0.047579, 0.046053, 0.041983, 0.030936, 0.00092374, -0.079709, -0.29527", \
-                        "0.049679, 0.048148, 0.044070, 0.033009, 0.0029910, -0.077644, -0.29318", \
-                        "0.053970, 0.052431, 0.048346, 0.037290, 0.0072626, -0.073370, -0.28890");
+                    values ("0.045416, 0.043903, 0.039851, 0.028823, -0.0012034, -0.081864, -0.29743", \
+                        "0.044267, 0.042745, 0.038682, 0.027641, -0.0023909, -0.083047, -0.29862", \
+                        "0.043357, 0.041832, 0.037763, 0.026708, -0.0033258, -0.083979, -0.29955", \
+                        "0.043141, 0.041623, 0.037548, 0.026491, -0.0035524, -0.084203, -0.29977", \
+                        "0.043845, 0.042319, 0.038250, 0.027178, -0.0028491, -0.083496, -0.29907", \
+                        "0.045585, 0.044062, 0.039976, 0.028896, -0.0011457, -0.081782, -0.29733", \
+                        "0.049286, 0.047759, 0.043673, 0.032595, 0.0025595, -0.078086, -0.29362");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ff_n40C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036375, 0.043479, 0.061537, 0.10701, 0.22591, 0.54170, 1.3843", \
-                        "0.041149, 0.048158, 0.066122, 0.11167, 0.23074, 0.54664, 1.3894", \
-                        "0.050705, 0.057599, 0.075405, 0.12095, 0.24023, 0.55626, 1.3992", \
-                        "0.065472, 0.072400, 0.090170, 0.13564, 0.25491, 0.57125, 1.4142", \
-                        "0.087773, 0.095250, 0.11316, 0.15841, 0.27774, 0.59420, 1.4375", \
-                        "0.12146, 0.13114, 0.15082, 0.19572, 0.31448, 0.63104, 1.4744", \
-                        "0.18042, 0.19249, 0.21608, 0.26124, 0.37888, 0.69467, 1.5381");
+                    values ("0.043864, 0.051756, 0.071225, 0.11995, 0.24764, 0.58709, 1.4930", \
+                        "0.048588, 0.056379, 0.075866, 0.12469, 0.25248, 0.59205, 1.4980", \
+                        "0.058204, 0.065893, 0.085235, 0.13421, 0.26234, 0.60197, 1.5080", \
+                        "0.073508, 0.081230, 0.10063, 0.14959, 0.27792, 0.61785, 1.5241", \
+                        "0.097496, 0.10547, 0.12485, 0.17363, 0.30212, 0.64227, 1.5486", \
+                        "0.13494, 0.14437, 0.16456, 0.21282, 0.34085, 0.68127, 1.5878", \
+                        "0.19627, 0.20772, 0.23044, 0.27855, 0.40549, 0.74535, 1.6522");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17069, 0.17654, 0.18865, 0.21177, 0.25688, 0.35747, 0.61562", \
-                        "0.17310, 0.17893, 0.19103, 0.21412, 0.25922, 0.35983, 0.61798", \
-                        "0.18450, 0.19031, 0.20238, 0.22547, 0.27055, 0.37118, 0.62934", \
-                        "0.21448, 0.22030, 0.23240, 0.25545, 0.30054, 0.40115, 0.65936", \
-                        "0.27069, 0.27650, 0.28859, 0.31164, 0.35673, 0.45737, 0.71557", \
-                        "0.36337, 0.36921, 0.38132, 0.40449, 0.44979, 0.55082, 0.80912", \
-                        "0.52425, 0.53009, 0.54217, 0.56528, 0.61045, 0.71127, 0.97013");
+                    values ("0.17967, 0.18558, 0.19814, 0.22278, 0.27237, 0.38569, 0.67882", \
+                        "0.18166, 0.18754, 0.20008, 0.22469, 0.27427, 0.38761, 0.68064", \
+                        "0.19244, 0.19833, 0.21083, 0.23542, 0.28499, 0.39831, 0.69145", \
+                        "0.22196, 0.22787, 0.24035, 0.26491, 0.31448, 0.42781, 0.72081", \
+                        "0.27651, 0.28238, 0.29488, 0.31940, 0.36894, 0.48230, 0.77547", \
+                        "0.36607, 0.37199, 0.38455, 0.40925, 0.45908, 0.57299, 0.86621", \
+                        "0.52254, 0.52844, 0.54097, 0.56562, 0.61531, 0.72902, 1.0229");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020673, 0.029736, 0.053455, 0.11637, 0.28551, 0.73780, 1.9463", \
-                        "0.020679, 0.029763, 0.053462, 0.11637, 0.28554, 0.73781, 1.9459", \
-                        "0.021007, 0.029896, 0.053450, 0.11648, 0.28552, 0.73809, 1.9459", \
-                        "0.022345, 0.030877, 0.054067, 0.11669, 0.28580, 0.73808, 1.9464", \
-                        "0.026943, 0.034252, 0.055555, 0.11717, 0.28582, 0.73789, 1.9463", \
-                        "0.037521, 0.043846, 0.061308, 0.11819, 0.28620, 0.73830, 1.9463", \
-                        "0.050721, 0.057594, 0.071561, 0.12133, 0.28632, 0.73863, 1.9467");
+                    values ("0.026318, 0.035893, 0.061162, 0.12952, 0.31303, 0.80415, 2.1153", \
+                        "0.026322, 0.035929, 0.061251, 0.12957, 0.31303, 0.80397, 2.1155", \
+                        "0.026557, 0.036025, 0.061251, 0.12953, 0.31312, 0.80416, 2.1153", \
+                        "0.027804, 0.037055, 0.061865, 0.12963, 0.31328, 0.80407, 2.1155", \
+                        "0.031554, 0.039732, 0.063124, 0.13018, 0.31360, 0.80415, 2.1155", \
+                        "0.040983, 0.047596, 0.067332, 0.13089, 0.31387, 0.80452, 2.1152", \
+                        "0.052804, 0.058996, 0.075354, 0.13289, 0.31381, 0.80484, 2.1161");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021648, 0.025485, 0.033747, 0.051730, 0.095086, 0.21390, 0.54828", \
-                        "0.021645, 0.025466, 0.033762, 0.051739, 0.095082, 0.21392, 0.54827", \
-                        "0.021651, 0.025473, 0.033730, 0.051769, 0.095102, 0.21390, 0.54828", \
-                        "0.021648, 0.025483, 0.033762, 0.051779, 0.095118, 0.21392, 0.54831", \
-                        "0.021665, 0.025472, 0.033769, 0.051764, 0.095103, 0.21392, 0.54829", \
-                        "0.021766, 0.025632, 0.033923, 0.052009, 0.095536, 0.21451, 0.54848", \
-                        "0.021727, 0.025570, 0.033837, 0.051880, 0.095291, 0.21431, 0.54934");
+                    values ("0.024964, 0.028842, 0.037743, 0.058207, 0.10940, 0.25009, 0.64223", \
+                        "0.024943, 0.028837, 0.037736, 0.058168, 0.10939, 0.25017, 0.64204", \
+                        "0.024949, 0.028842, 0.037739, 0.058215, 0.10942, 0.25018, 0.64226", \
+                        "0.024942, 0.028848, 0.037722, 0.058198, 0.10943, 0.25013, 0.64219", \
+                        "0.024877, 0.028767, 0.037664, 0.058159, 0.10935, 0.25017, 0.64223", \
+                        "0.025116, 0.029033, 0.037998, 0.058536, 0.10998, 0.25076, 0.64237", \
+                        "0.025081, 0.028976, 0.037910, 0.058445, 0.10976, 0.25080, 0.64357");
                 }
             }
         }

@@ -52,13 +52,13 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v00") {
     }
     cell ("gatelabs__lsup_1") {
         area : 45.043;
-        cell_leakage_power : 0.012576;
+        cell_leakage_power : 0.012575;
         leakage_power () {
             value : 0.012790;
             when : "!A";
         }
         leakage_power () {
-            value : 0.012362;
+            value : 0.012361;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0041648;
-            rise_capacitance : 0.0041715;
-            fall_capacitance : 0.0041582;
+            capacitance : 0.0042060;
+            rise_capacitance : 0.0042063;
+            fall_capacitance : 0.0042057;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.074905;
+            max_capacitance : 0.068544;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31184, 0.33570, 0.38106, 0.47162, 0.70029, 1.3050, 2.9178", \
-                        "0.31938, 0.34309, 0.38847, 0.47902, 0.70776, 1.3125, 2.9252", \
-                        "0.33734, 0.36096, 0.40635, 0.49683, 0.72557, 1.3302, 2.9431", \
-                        "0.38120, 0.40492, 0.45021, 0.54069, 0.76937, 1.3741, 2.9870", \
-                        "0.48903, 0.51265, 0.55757, 0.64790, 0.87636, 1.4813, 3.0942", \
-                        "0.75396, 0.77720, 0.82183, 0.91177, 1.1401, 1.7450, 3.3584", \
-                        "1.4047, 1.4279, 1.4725, 1.5621, 1.7901, 2.3949, 4.0088");
+                    values ("0.31465, 0.33510, 0.37758, 0.47163, 0.71464, 1.3581, 3.0742", \
+                        "0.32249, 0.34307, 0.38542, 0.47950, 0.72252, 1.3661, 3.0821", \
+                        "0.34120, 0.36154, 0.40393, 0.49798, 0.74104, 1.3846, 3.1007", \
+                        "0.38569, 0.40607, 0.44840, 0.54230, 0.78540, 1.4291, 3.1452", \
+                        "0.49266, 0.51306, 0.55512, 0.64882, 0.89173, 1.5355, 3.2519", \
+                        "0.75187, 0.77200, 0.81360, 0.90688, 1.1496, 1.7935, 3.5103", \
+                        "1.3824, 1.4021, 1.4434, 1.5364, 1.7787, 2.4225, 4.1397");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("2.6768, 2.6886, 2.7129, 2.7589, 2.8480, 3.0449, 3.5495", \
-                        "2.6771, 2.6888, 2.7131, 2.7591, 2.8484, 3.0450, 3.5500", \
-                        "2.6810, 2.6930, 2.7177, 2.7637, 2.8525, 3.0495, 3.5543", \
-                        "2.7056, 2.7175, 2.7414, 2.7872, 2.8761, 3.0730, 3.5781", \
-                        "2.7918, 2.8036, 2.8278, 2.8736, 2.9621, 3.1576, 3.6619", \
-                        "3.0293, 3.0412, 3.0653, 3.1111, 3.1999, 3.3961, 3.8995", \
-                        "3.6128, 3.6245, 3.6487, 3.6945, 3.7834, 3.9802, 4.4842");
+                    values ("2.3998, 2.4112, 2.4352, 2.4820, 2.5758, 2.7884, 3.3387", \
+                        "2.4006, 2.4119, 2.4360, 2.4828, 2.5766, 2.7891, 3.3400", \
+                        "2.4066, 2.4178, 2.4420, 2.4888, 2.5828, 2.7956, 3.3460", \
+                        "2.4341, 2.4454, 2.4689, 2.5157, 2.6091, 2.8219, 3.3725", \
+                        "2.5240, 2.5353, 2.5591, 2.6059, 2.6990, 2.9104, 3.4608", \
+                        "2.7644, 2.7758, 2.7996, 2.8463, 2.9397, 3.1518, 3.7011", \
+                        "3.3499, 3.3612, 3.3851, 3.4319, 3.5255, 3.7383, 4.2880");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096492, 0.10670, 0.13293, 0.22808, 0.53154, 1.3622, 3.5856", \
-                        "0.096540, 0.10652, 0.13288, 0.22808, 0.53146, 1.3621, 3.5855", \
-                        "0.096349, 0.10659, 0.13275, 0.22805, 0.53154, 1.3623, 3.5855", \
-                        "0.096024, 0.10622, 0.13255, 0.22800, 0.53137, 1.3621, 3.5856", \
-                        "0.095478, 0.10596, 0.13220, 0.22796, 0.53158, 1.3622, 3.5855", \
-                        "0.094026, 0.10445, 0.13167, 0.22787, 0.53166, 1.3623, 3.5856", \
-                        "0.095015, 0.10560, 0.13225, 0.22811, 0.53171, 1.3624, 3.5857");
+                    values ("0.089772, 0.10088, 0.13284, 0.24282, 0.57028, 1.4561, 3.8240", \
+                        "0.089649, 0.10074, 0.13296, 0.24280, 0.57028, 1.4560, 3.8240", \
+                        "0.089321, 0.10053, 0.13278, 0.24275, 0.57034, 1.4561, 3.8241", \
+                        "0.089461, 0.10054, 0.13257, 0.24274, 0.57018, 1.4560, 3.8240", \
+                        "0.089161, 0.10014, 0.13243, 0.24274, 0.57037, 1.4561, 3.8241", \
+                        "0.087620, 0.099041, 0.13196, 0.24251, 0.57028, 1.4561, 3.8242", \
+                        "0.086870, 0.098495, 0.13180, 0.24254, 0.57047, 1.4563, 3.8242");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046440, 0.053390, 0.068787, 0.10351, 0.18814, 0.42077, 1.0763", \
-                        "0.046387, 0.053399, 0.068779, 0.10345, 0.18813, 0.42082, 1.0763", \
-                        "0.046321, 0.053367, 0.068819, 0.10352, 0.18814, 0.42079, 1.0764", \
-                        "0.046428, 0.053336, 0.068664, 0.10353, 0.18815, 0.42086, 1.0761", \
-                        "0.046480, 0.053408, 0.068741, 0.10353, 0.18815, 0.42078, 1.0763", \
-                        "0.046387, 0.053196, 0.068788, 0.10353, 0.18814, 0.42077, 1.0761", \
-                        "0.046562, 0.053174, 0.068964, 0.10354, 0.18813, 0.42088, 1.0764");
+                    values ("0.050923, 0.057861, 0.073607, 0.11128, 0.20559, 0.46608, 1.1942", \
+                        "0.051030, 0.057684, 0.073696, 0.11128, 0.20560, 0.46624, 1.1943", \
+                        "0.051040, 0.057805, 0.073770, 0.11126, 0.20555, 0.46611, 1.1942", \
+                        "0.051079, 0.057679, 0.073720, 0.11134, 0.20561, 0.46618, 1.1943", \
+                        "0.050830, 0.057695, 0.073722, 0.11135, 0.20556, 0.46627, 1.1942", \
+                        "0.050850, 0.057577, 0.073785, 0.11131, 0.20562, 0.46629, 1.1940", \
+                        "0.050909, 0.057627, 0.073647, 0.11134, 0.20562, 0.46612, 1.1938");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031996, 0.032979, 0.035800, 0.043490, 0.063993, 0.11846, 0.26356", \
-                        "0.031902, 0.032908, 0.035705, 0.043402, 0.063904, 0.11837, 0.26347", \
-                        "0.031758, 0.032735, 0.035564, 0.043258, 0.063766, 0.11822, 0.26331", \
-                        "0.031720, 0.032709, 0.035528, 0.043220, 0.063717, 0.11820, 0.26330", \
-                        "0.032214, 0.033221, 0.036032, 0.043717, 0.064198, 0.11869, 0.26381", \
-                        "0.034959, 0.035945, 0.038755, 0.046413, 0.066876, 0.12138, 0.26657", \
-                        "0.045268, 0.046252, 0.049042, 0.056663, 0.077076, 0.13157, 0.27681");
+                    values ("0.027312, 0.028375, 0.031271, 0.039017, 0.059534, 0.11399, 0.25893", \
+                        "0.027197, 0.028260, 0.031158, 0.038907, 0.059425, 0.11388, 0.25883", \
+                        "0.027065, 0.028127, 0.031023, 0.038769, 0.059290, 0.11375, 0.25870", \
+                        "0.027056, 0.028120, 0.031013, 0.038751, 0.059275, 0.11374, 0.25870", \
+                        "0.027537, 0.028601, 0.031493, 0.039222, 0.059728, 0.11421, 0.25919", \
+                        "0.029834, 0.030884, 0.033763, 0.041456, 0.061937, 0.11645, 0.26148", \
+                        "0.038131, 0.039180, 0.042041, 0.049703, 0.070142, 0.12463, 0.26974");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.062701, 0.061710, 0.059007, 0.051566, 0.031394, -0.022909, -0.16809", \
-                        "0.062243, 0.061262, 0.058555, 0.051122, 0.030936, -0.023365, -0.16853", \
-                        "0.061413, 0.060427, 0.057710, 0.050280, 0.030107, -0.024185, -0.16934", \
-                        "0.060200, 0.059212, 0.056485, 0.049041, 0.028856, -0.025463, -0.17061", \
-                        "0.058913, 0.057908, 0.055176, 0.047726, 0.027536, -0.026789, -0.17198", \
-                        "0.057815, 0.056804, 0.054069, 0.046616, 0.026406, -0.027902, -0.17306", \
-                        "0.056907, 0.055899, 0.053150, 0.045691, 0.025490, -0.028797, -0.17393");
+                    values ("0.052221, 0.051212, 0.048474, 0.041024, 0.020831, -0.033478, -0.17865", \
+                        "0.051810, 0.050805, 0.048072, 0.040622, 0.020427, -0.033887, -0.17902", \
+                        "0.051090, 0.050087, 0.047353, 0.039906, 0.019714, -0.034592, -0.17973", \
+                        "0.050076, 0.049069, 0.046329, 0.038876, 0.018665, -0.035638, -0.18079", \
+                        "0.048990, 0.047981, 0.045239, 0.037782, 0.017569, -0.036751, -0.18192", \
+                        "0.048065, 0.047054, 0.044310, 0.036841, 0.016623, -0.037678, -0.18283", \
+                        "0.047305, 0.046290, 0.043546, 0.036081, 0.015870, -0.038412, -0.18354");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31184, 0.33570, 0.38106, 0.47162, 0.70029, 1.3050, 2.9178", \
-                        "0.31938, 0.34309, 0.38847, 0.47902, 0.70776, 1.3125, 2.9252", \
-                        "0.33734, 0.36096, 0.40635, 0.49683, 0.72557, 1.3302, 2.9431", \
-                        "0.38120, 0.40492, 0.45021, 0.54069, 0.76937, 1.3741, 2.9870", \
-                        "0.48903, 0.51265, 0.55757, 0.64790, 0.87636, 1.4813, 3.0942", \
-                        "0.75396, 0.77720, 0.82183, 0.91177, 1.1401, 1.7450, 3.3584", \
-                        "1.4047, 1.4279, 1.4725, 1.5621, 1.7901, 2.3949, 4.0088");
+                    values ("0.31465, 0.33510, 0.37758, 0.47163, 0.71464, 1.3581, 3.0742", \
+                        "0.32249, 0.34307, 0.38542, 0.47950, 0.72252, 1.3661, 3.0821", \
+                        "0.34120, 0.36154, 0.40393, 0.49798, 0.74104, 1.3846, 3.1007", \
+                        "0.38569, 0.40607, 0.44840, 0.54230, 0.78540, 1.4291, 3.1452", \
+                        "0.49266, 0.51306, 0.55512, 0.64882, 0.89173, 1.5355, 3.2519", \
+                        "0.75187, 0.77200, 0.81360, 0.90688, 1.1496, 1.7935, 3.5103", \
+                        "1.3824, 1.4021, 1.4434, 1.5364, 1.7787, 2.4225, 4.1397");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("2.6768, 2.6886, 2.7129, 2.7589, 2.8480, 3.0449, 3.5495", \
-                        "2.6771, 2.6888, 2.7131, 2.7591, 2.8484, 3.0450, 3.5500", \
-                        "2.6810, 2.6930, 2.7177, 2.7637, 2.8525, 3.0495, 3.5543", \
-                        "2.7056, 2.7175, 2.7414, 2.7872, 2.8761, 3.0730, 3.5781", \
-                        "2.7918, 2.8036, 2.8278, 2.8736, 2.9621, 3.1576, 3.6619", \
-                        "3.0293, 3.0412, 3.0653, 3.1111, 3.1999, 3.3961, 3.8995", \
-                        "3.6128, 3.6245, 3.6487, 3.6945, 3.7834, 3.9802, 4.4842");
+                    values ("2.3998, 2.4112, 2.4352, 2.4820, 2.5758, 2.7884, 3.3387", \
+                        "2.4006, 2.4119, 2.4360, 2.4828, 2.5766, 2.7891, 3.3400", \
+                        "2.4066, 2.4178, 2.4420, 2.4888, 2.5828, 2.7956, 3.3460", \
+                        "2.4341, 2.4454, 2.4689, 2.5157, 2.6091, 2.8219, 3.3725", \
+                        "2.5240, 2.5353, 2.5591, 2.6059, 2.6990, 2.9104, 3.4608", \
+                        "2.7644, 2.7758, 2.7996, 2.8463, 2.9397, 3.1518, 3.7011", \
+                        "3.3499, 3.3612, 3.3851, 3.4319, 3.5255, 3.7383, 4.2880");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.096492, 0.10670, 0.13293, 0.22808, 0.53154, 1.3622, 3.5856", \
-                        "0.096540, 0.10652, 0.13288, 0.22808, 0.53146, 1.3621, 3.5855", \
-                        "0.096349, 0.10659, 0.13275, 0.22805, 0.53154, 1.3623, 3.5855", \
-                        "0.096024, 0.10622, 0.13255, 0.22800, 0.53137, 1.3621, 3.5856", \
-                        "0.095478, 0.10596, 0.13220, 0.22796, 0.53158, 1.3622, 3.5855", \
-                        "0.094026, 0.10445, 0.13167, 0.22787, 0.53166, 1.3623, 3.5856", \
-                        "0.095015, 0.10560, 0.13225, 0.22811, 0.53171, 1.3624, 3.5857");
+                    values ("0.089772, 0.10088, 0.13284, 0.24282, 0.57028, 1.4561, 3.8240", \
+                        "0.089649, 0.10074, 0.13296, 0.24280, 0.57028, 1.4560, 3.8240", \
+                        "0.089321, 0.10053, 0.13278, 0.24275, 0.57034, 1.4561, 3.8241", \
+                        "0.089461, 0.10054, 0.13257, 0.24274, 0.57018, 1.4560, 3.8240", \
+                        "0.089161, 0.10014, 0.13243, 0.24274, 0.57037, 1.4561, 3.8241", \
+                        "0.087620, 0.099041, 0.13196, 0.24251, 0.57028, 1.4561, 3.8242", \
+                        "0.086870, 0.098495, 0.13180, 0.24254, 0.57047, 1.4563, 3.8242");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046440, 0.053390, 0.068787, 0.10351, 0.18814, 0.42077, 1.0763", \
-                        "0.046387, 0.053399, 0.068779, 0.10345, 0.18813, 0.42082, 1.0763", \
-                        "0.046321, 0.053367, 0.068819, 0.10352, 0.18814, 0.42079, 1.0764", \
-                        "0.046428, 0.053336, 0.068664, 0.10353, 0.18815, 0.42086, 1.0761", \
-                        "0.046480, 0.053408, 0.068741, 0.10353, 0.18815, 0.42078, 1.0763", \
-                        "0.046387, 0.053196, 0.068788, 0.10353, 0.18814, 0.42077, 1.0761", \
-                        "0.046562, 0.053174, 0.068964, 0.10354, 0.18813, 0.42088, 1.0764");
+                    values ("0.050923, 0.057861, 0.073607, 0.11128, 0.20559, 0.46608, 1.1942", \
+                        "0.051030, 0.057684, 0.073696, 0.11128, 0.20560, 0.46624, 1.1943", \
+                        "0.051040, 0.057805, 0.073770, 0.11126, 0.20555, 0.46611, 1.1942", \
+                        "0.051079, 0.057679, 0.073720, 0.11134, 0.20561, 0.46618, 1.1943", \
+                        "0.050830, 0.057695, 0.073722, 0.11135, 0.20556, 0.46627, 1.1942", \
+                        "0.050850, 0.057577, 0.073785, 0.11131, 0.20562, 0.46629, 1.1940", \
+                        "0.050909, 0.057627, 0.073647, 0.11134, 0.20562, 0.46612, 1.1938");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0042994;
-            rise_capacitance : 0.0042945;
-            fall_capacitance : 0.0043044;
+            capacitance : 0.0043421;
+            rise_capacitance : 0.0043429;
+            fall_capacitance : 0.0043413;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.074942;
+            max_capacitance : 0.068577;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11360, 0.12824, 0.16433, 0.25232, 0.48024, 1.0846, 2.6971", \
-                        "0.12082, 0.13542, 0.17153, 0.25952, 0.48749, 1.0918, 2.7043", \
-                        "0.13787, 0.15246, 0.18843, 0.27637, 0.50445, 1.1088, 2.7214", \
-                        "0.17852, 0.19294, 0.22866, 0.31650, 0.54476, 1.1494, 2.7620", \
-                        "0.27619, 0.29049, 0.32597, 0.41360, 0.64205, 1.2470, 2.8600", \
-                        "0.49368, 0.50862, 0.54441, 0.63177, 0.86006, 1.4653, 3.0787", \
-                        "0.96433, 0.98149, 1.0193, 1.1071, 1.3352, 1.9403, 3.5540");
+                    values ("0.12514, 0.14052, 0.17803, 0.27061, 0.51273, 1.1556, 2.8714", \
+                        "0.13252, 0.14793, 0.18544, 0.27806, 0.52024, 1.1631, 2.8789", \
+                        "0.14973, 0.16504, 0.20251, 0.29520, 0.53747, 1.1804, 2.8962", \
+                        "0.19023, 0.20537, 0.24261, 0.33523, 0.57784, 1.2211, 2.9370", \
+                        "0.28741, 0.30240, 0.33940, 0.43194, 0.67476, 1.3185, 3.0347", \
+                        "0.50412, 0.51943, 0.55653, 0.64872, 0.89153, 1.5355, 3.2522", \
+                        "0.96227, 0.97895, 1.0172, 1.1096, 1.3523, 1.9964, 3.7134");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.71218, 0.72403, 0.74824, 0.79415, 0.88326, 1.0807, 1.5860", \
-                        "0.71525, 0.72705, 0.75132, 0.79724, 0.88637, 1.0838, 1.5891", \
-                        "0.72717, 0.73897, 0.76319, 0.80913, 0.89820, 1.0957, 1.6010", \
-                        "0.76486, 0.77670, 0.80083, 0.84672, 0.93578, 1.1332, 1.6385", \
-                        "0.86496, 0.87673, 0.90090, 0.94666, 1.0356, 1.2329, 1.7382", \
-                        "1.1060, 1.1178, 1.1419, 1.1877, 1.2767, 1.4738, 1.9789", \
-                        "1.6702, 1.6821, 1.7063, 1.7521, 1.8411, 2.0384, 2.5434");
+                    values ("0.68199, 0.69347, 0.71740, 0.76432, 0.85812, 1.0713, 1.6220", \
+                        "0.68522, 0.69665, 0.72067, 0.76758, 0.86134, 1.0745, 1.6254", \
+                        "0.69751, 0.70885, 0.73290, 0.77975, 0.87354, 1.0868, 1.6376", \
+                        "0.73530, 0.74675, 0.77061, 0.81744, 0.91122, 1.1244, 1.6753", \
+                        "0.83516, 0.84654, 0.87047, 0.91721, 1.0108, 1.2239, 1.7747", \
+                        "1.0755, 1.0870, 1.1109, 1.1576, 1.2512, 1.4641, 2.0147", \
+                        "1.6383, 1.6497, 1.6737, 1.7204, 1.8141, 2.0272, 2.5777");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047364, 0.063903, 0.10638, 0.22018, 0.52985, 1.3614, 3.5847", \
-                        "0.047358, 0.063827, 0.10631, 0.22019, 0.52983, 1.3615, 3.5850", \
-                        "0.047330, 0.063877, 0.10640, 0.22016, 0.52987, 1.3616, 3.5849", \
-                        "0.047298, 0.063793, 0.10636, 0.22015, 0.52987, 1.3615, 3.5848", \
-                        "0.047592, 0.063920, 0.10628, 0.22003, 0.52970, 1.3616, 3.5849", \
-                        "0.053415, 0.068116, 0.10813, 0.22034, 0.52982, 1.3616, 3.5847", \
-                        "0.068130, 0.079994, 0.11487, 0.22261, 0.53043, 1.3617, 3.5848");
+                    values ("0.055356, 0.072404, 0.11682, 0.23858, 0.56932, 1.4555, 3.8235", \
+                        "0.055618, 0.072393, 0.11673, 0.23859, 0.56938, 1.4554, 3.8235", \
+                        "0.055437, 0.072387, 0.11678, 0.23853, 0.56943, 1.4555, 3.8235", \
+                        "0.055392, 0.072348, 0.11679, 0.23852, 0.56940, 1.4555, 3.8233", \
+                        "0.055483, 0.072350, 0.11689, 0.23857, 0.56941, 1.4554, 3.8234", \
+                        "0.059925, 0.075332, 0.11823, 0.23878, 0.56955, 1.4554, 3.8235", \
+                        "0.070952, 0.084080, 0.12290, 0.24021, 0.57015, 1.4556, 3.8236");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046094, 0.053125, 0.068475, 0.10318, 0.18789, 0.42075, 1.0763", \
-                        "0.046173, 0.053107, 0.068559, 0.10319, 0.18787, 0.42079, 1.0763", \
-                        "0.046336, 0.053129, 0.068454, 0.10320, 0.18793, 0.42072, 1.0763", \
-                        "0.046256, 0.053069, 0.068448, 0.10319, 0.18791, 0.42072, 1.0764", \
-                        "0.046212, 0.053103, 0.068446, 0.10322, 0.18796, 0.42074, 1.0762", \
-                        "0.046175, 0.052875, 0.068456, 0.10319, 0.18798, 0.42076, 1.0762", \
-                        "0.046165, 0.052996, 0.068436, 0.10323, 0.18799, 0.42074, 1.0764");
+                    values ("0.050770, 0.057547, 0.073588, 0.11118, 0.20546, 0.46625, 1.1941", \
+                        "0.050762, 0.057730, 0.073588, 0.11117, 0.20550, 0.46624, 1.1943", \
+                        "0.050827, 0.057645, 0.073701, 0.11116, 0.20547, 0.46610, 1.1943", \
+                        "0.050771, 0.057607, 0.073500, 0.11117, 0.20551, 0.46618, 1.1942", \
+                        "0.050738, 0.057738, 0.073512, 0.11116, 0.20555, 0.46628, 1.1940", \
+                        "0.050777, 0.057571, 0.073601, 0.11121, 0.20557, 0.46628, 1.1943", \
+                        "0.050738, 0.057665, 0.073597, 0.11123, 0.20557, 0.46627, 1.1941");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021701, 0.022838, 0.025798, 0.033578, 0.054023, 0.10843, 0.25351", \
-                        "0.021652, 0.022769, 0.025752, 0.033512, 0.053982, 0.10838, 0.25345", \
-                        "0.021616, 0.022742, 0.025705, 0.033471, 0.053934, 0.10835, 0.25341", \
-                        "0.021807, 0.022915, 0.025859, 0.033614, 0.054096, 0.10853, 0.25362", \
-                        "0.023173, 0.024276, 0.027201, 0.034945, 0.055447, 0.10993, 0.25505", \
-                        "0.027788, 0.028865, 0.031767, 0.039479, 0.059970, 0.11450, 0.25967", \
-                        "0.038901, 0.039948, 0.042801, 0.050468, 0.070922, 0.12543, 0.27069");
+                    values ("0.019099, 0.020235, 0.023217, 0.030959, 0.051393, 0.10578, 0.25073", \
+                        "0.019031, 0.020168, 0.023149, 0.030896, 0.051339, 0.10572, 0.25067", \
+                        "0.018997, 0.020128, 0.023106, 0.030855, 0.051309, 0.10570, 0.25064", \
+                        "0.019200, 0.020318, 0.023271, 0.031019, 0.051498, 0.10591, 0.25087", \
+                        "0.020488, 0.021594, 0.024533, 0.032272, 0.052774, 0.10724, 0.25223", \
+                        "0.024593, 0.025683, 0.028590, 0.036310, 0.056805, 0.11132, 0.25637", \
+                        "0.033801, 0.034874, 0.037755, 0.045437, 0.065898, 0.12041, 0.26556");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032890, 0.031896, 0.029182, 0.021766, 0.0016117, -0.052669, -0.19783", \
-                        "0.032454, 0.031449, 0.028733, 0.021328, 0.0011632, -0.053078, -0.19829", \
-                        "0.031834, 0.030828, 0.028098, 0.020677, 0.00052182, -0.053724, -0.19890", \
-                        "0.031213, 0.030209, 0.027476, 0.020066, -0.00012590, -0.054387, -0.19954", \
-                        "0.030725, 0.029727, 0.027011, 0.019584, -0.00059348, -0.054879, -0.20001", \
-                        "0.030384, 0.029383, 0.026657, 0.019234, -0.00094803, -0.055243, -0.20038", \
-                        "0.030195, 0.029186, 0.026459, 0.019028, -0.0011714, -0.055455, -0.20059");
+                    values ("0.029557, 0.028562, 0.025838, 0.018413, -0.0017754, -0.056059, -0.20122", \
+                        "0.029166, 0.028170, 0.025447, 0.018024, -0.0021693, -0.056454, -0.20161", \
+                        "0.028622, 0.027617, 0.024896, 0.017465, -0.0027268, -0.057019, -0.20216", \
+                        "0.028056, 0.027054, 0.024329, 0.016892, -0.0033098, -0.057599, -0.20274", \
+                        "0.027621, 0.026613, 0.023889, 0.016447, -0.0037516, -0.058048, -0.20319", \
+                        "0.027301, 0.026294, 0.023565, 0.016121, -0.0040859, -0.058382, -0.20353", \
+                        "0.027183, 0.026175, 0.023444, 0.016001, -0.0042122, -0.058508, -0.20365");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.11360, 0.12824, 0.16433, 0.25232, 0.48024, 1.0846, 2.6971", \
-                        "0.12082, 0.13542, 0.17153, 0.25952, 0.48749, 1.0918, 2.7043", \
-                        "0.13787, 0.15246, 0.18843, 0.27637, 0.50445, 1.1088, 2.7214", \
-                        "0.17852, 0.19294, 0.22866, 0.31650, 0.54476, 1.1494, 2.7620", \
-                        "0.27619, 0.29049, 0.32597, 0.41360, 0.64205, 1.2470, 2.8600", \
-                        "0.49368, 0.50862, 0.54441, 0.63177, 0.86006, 1.4653, 3.0787", \
-                        "0.96433, 0.98149, 1.0193, 1.1071, 1.3352, 1.9403, 3.5540");
+                    values ("0.12514, 0.14052, 0.17803, 0.27061, 0.51273, 1.1556, 2.8714", \
+                        "0.13252, 0.14793, 0.18544, 0.27806, 0.52024, 1.1631, 2.8789", \
+                        "0.14973, 0.16504, 0.20251, 0.29520, 0.53747, 1.1804, 2.8962", \
+                        "0.19023, 0.20537, 0.24261, 0.33523, 0.57784, 1.2211, 2.9370", \
+                        "0.28741, 0.30240, 0.33940, 0.43194, 0.67476, 1.3185, 3.0347", \
+                        "0.50412, 0.51943, 0.55653, 0.64872, 0.89153, 1.5355, 3.2522", \
+                        "0.96227, 0.97895, 1.0172, 1.1096, 1.3523, 1.9964, 3.7134");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.71218, 0.72403, 0.74824, 0.79415, 0.88326, 1.0807, 1.5860", \
-                        "0.71525, 0.72705, 0.75132, 0.79724, 0.88637, 1.0838, 1.5891", \
-                        "0.72717, 0.73897, 0.76319, 0.80913, 0.89820, 1.0957, 1.6010", \
-                        "0.76486, 0.77670, 0.80083, 0.84672, 0.93578, 1.1332, 1.6385", \
-                        "0.86496, 0.87673, 0.90090, 0.94666, 1.0356, 1.2329, 1.7382", \
-                        "1.1060, 1.1178, 1.1419, 1.1877, 1.2767, 1.4738, 1.9789", \
-                        "1.6702, 1.6821, 1.7063, 1.7521, 1.8411, 2.0384, 2.5434");
+                    values ("0.68199, 0.69347, 0.71740, 0.76432, 0.85812, 1.0713, 1.6220", \
+                        "0.68522, 0.69665, 0.72067, 0.76758, 0.86134, 1.0745, 1.6254", \
+                        "0.69751, 0.70885, 0.73290, 0.77975, 0.87354, 1.0868, 1.6376", \
+                        "0.73530, 0.74675, 0.77061, 0.81744, 0.91122, 1.1244, 1.6753", \
+                        "0.83516, 0.84654, 0.87047, 0.91721, 1.0108, 1.2239, 1.7747", \
+                        "1.0755, 1.0870, 1.1109, 1.1576, 1.2512, 1.4641, 2.0147", \
+                        "1.6383, 1.6497, 1.6737, 1.7204, 1.8141, 2.0272, 2.5777");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047364, 0.063903, 0.10638, 0.22018, 0.52985, 1.3614, 3.5847", \
-                        "0.047358, 0.063827, 0.10631, 0.22019, 0.52983, 1.3615, 3.5850", \
-                        "0.047330, 0.063877, 0.10640, 0.22016, 0.52987, 1.3616, 3.5849", \
-                        "0.047298, 0.063793, 0.10636, 0.22015, 0.52987, 1.3615, 3.5848", \
-                        "0.047592, 0.063920, 0.10628, 0.22003, 0.52970, 1.3616, 3.5849", \
-                        "0.053415, 0.068116, 0.10813, 0.22034, 0.52982, 1.3616, 3.5847", \
-                        "0.068130, 0.079994, 0.11487, 0.22261, 0.53043, 1.3617, 3.5848");
+                    values ("0.055356, 0.072404, 0.11682, 0.23858, 0.56932, 1.4555, 3.8235", \
+                        "0.055618, 0.072393, 0.11673, 0.23859, 0.56938, 1.4554, 3.8235", \
+                        "0.055437, 0.072387, 0.11678, 0.23853, 0.56943, 1.4555, 3.8235", \
+                        "0.055392, 0.072348, 0.11679, 0.23852, 0.56940, 1.4555, 3.8233", \
+                        "0.055483, 0.072350, 0.11689, 0.23857, 0.56941, 1.4554, 3.8234", \
+                        "0.059925, 0.075332, 0.11823, 0.23878, 0.56955, 1.4554, 3.8235", \
+                        "0.070952, 0.084080, 0.12290, 0.24021, 0.57015, 1.4556, 3.8236");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046094, 0.053125, 0.068475, 0.10318, 0.18789, 0.42075, 1.0763", \
-                        "0.046173, 0.053107, 0.068559, 0.10319, 0.18787, 0.42079, 1.0763", \
-                        "0.046336, 0.053129, 0.068454, 0.10320, 0.18793, 0.42072, 1.0763", \
-                        "0.046256, 0.053069, 0.068448, 0.10319, 0.18791, 0.42072, 1.0764", \
-                        "0.046212, 0.053103, 0.068446, 0.10322, 0.18796, 0.42074, 1.0762", \
-                        "0.046175, 0.052875, 0.068456, 0.10319, 0.18798, 0.42076, 1.0762", \
-                        "0.046165, 0.052996, 0.068436, 0.10323, 0.18799, 0.42074, 1.0764");
+                    values ("0.050770, 0.057547, 0.073588, 0.11118, 0.20546, 0.46625, 1.1941", \
+                        "0.050762, 0.057730, 0.073588, 0.11117, 0.20550, 0.46624, 1.1943", \
+                        "0.050827, 0.057645, 0.073701, 0.11116, 0.20547, 0.46610, 1.1943", \
+                        "0.050771, 0.057607, 0.073500, 0.11117, 0.20551, 0.46618, 1.1942", \
+                        "0.050738, 0.057738, 0.073512, 0.11116, 0.20555, 0.46628, 1.1940", \
+                        "0.050777, 0.057571, 0.073601, 0.11121, 0.20557, 0.46628, 1.1943", \
+                        "0.050738, 0.057665, 0.073597, 0.11123, 0.20557, 0.46627, 1.1941");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044157;
-            rise_capacitance : 0.0044160;
-            fall_capacitance : 0.0044154;
+            capacitance : 0.0044582;
+            rise_capacitance : 0.0044584;
+            fall_capacitance : 0.0044581;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.074937;
+            max_capacitance : 0.068563;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.084654, 0.098664, 0.13367, 0.22067, 0.44804, 1.0521, 2.6645", \
-                        "0.091133, 0.10510, 0.14011, 0.22720, 0.45460, 1.0587, 2.6711", \
-                        "0.10633, 0.12017, 0.15502, 0.24225, 0.46988, 1.0741, 2.6866", \
-                        "0.14200, 0.15573, 0.19038, 0.27769, 0.50567, 1.1102, 2.7229", \
-                        "0.21568, 0.22955, 0.26420, 0.35131, 0.57946, 1.1844, 2.7973", \
-                        "0.36010, 0.37481, 0.41036, 0.49784, 0.72604, 1.3312, 2.9445", \
-                        "0.66412, 0.68080, 0.71809, 0.80580, 1.0341, 1.6396, 3.2532");
+                    values ("0.095833, 0.11068, 0.14730, 0.23920, 0.48089, 1.1236, 2.8394", \
+                        "0.10237, 0.11721, 0.15387, 0.24583, 0.48758, 1.1303, 2.8460", \
+                        "0.11739, 0.13213, 0.16879, 0.26099, 0.50301, 1.1458, 2.8616", \
+                        "0.15282, 0.16744, 0.20399, 0.29637, 0.53887, 1.1821, 2.8979", \
+                        "0.22688, 0.24158, 0.27801, 0.37029, 0.61303, 1.2567, 2.9728", \
+                        "0.37187, 0.38710, 0.42411, 0.51664, 0.75945, 1.4034, 3.1200", \
+                        "0.66937, 0.68575, 0.72375, 0.81612, 1.0591, 1.7034, 3.4204");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.47757, 0.48940, 0.51362, 0.55951, 0.64855, 0.84594, 1.3512", \
-                        "0.47903, 0.49082, 0.51506, 0.56093, 0.64996, 0.84733, 1.3526", \
-                        "0.48988, 0.50171, 0.52585, 0.57174, 0.66071, 0.85813, 1.3634", \
-                        "0.52609, 0.53788, 0.56208, 0.60787, 0.69688, 0.89431, 1.3997", \
-                        "0.61962, 0.63148, 0.65557, 0.70134, 0.79028, 0.98764, 1.4929", \
-                        "0.84070, 0.85253, 0.87667, 0.92243, 1.0113, 1.2086, 1.7138", \
-                        "1.2910, 1.3027, 1.3269, 1.3727, 1.4616, 1.6589, 2.1640");
+                    values ("0.47153, 0.48304, 0.50698, 0.55383, 0.64758, 0.86069, 1.4116", \
+                        "0.47291, 0.48437, 0.50836, 0.55524, 0.64894, 0.86213, 1.4130", \
+                        "0.48357, 0.49494, 0.51888, 0.56572, 0.65942, 0.87260, 1.4235", \
+                        "0.51918, 0.53047, 0.55445, 0.60122, 0.69491, 0.90808, 1.4590", \
+                        "0.61186, 0.62321, 0.64715, 0.69386, 0.78750, 1.0006, 1.5515", \
+                        "0.83081, 0.84214, 0.86607, 0.91280, 1.0064, 1.2194, 1.7703", \
+                        "1.2701, 1.2815, 1.3054, 1.3522, 1.4458, 1.6588, 2.2095");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043864, 0.060617, 0.10379, 0.21877, 0.52933, 1.3613, 3.5846", \
-                        "0.043806, 0.060566, 0.10381, 0.21893, 0.52922, 1.3612, 3.5846", \
-                        "0.043977, 0.060657, 0.10378, 0.21893, 0.52931, 1.3612, 3.5846", \
-                        "0.043835, 0.060595, 0.10377, 0.21889, 0.52938, 1.3613, 3.5848", \
-                        "0.045735, 0.061959, 0.10425, 0.21885, 0.52937, 1.3613, 3.5847", \
-                        "0.051667, 0.066666, 0.10737, 0.22026, 0.52953, 1.3613, 3.5846", \
-                        "0.065429, 0.077399, 0.11341, 0.22219, 0.53056, 1.3618, 3.5848");
+                    values ("0.052435, 0.069484, 0.11496, 0.23787, 0.56914, 1.4553, 3.8231", \
+                        "0.052383, 0.069568, 0.11486, 0.23786, 0.56911, 1.4553, 3.8232", \
+                        "0.052258, 0.069524, 0.11494, 0.23786, 0.56915, 1.4552, 3.8233", \
+                        "0.052335, 0.069550, 0.11483, 0.23785, 0.56905, 1.4553, 3.8233", \
+                        "0.054014, 0.070744, 0.11537, 0.23784, 0.56908, 1.4553, 3.8233", \
+                        "0.058803, 0.074469, 0.11790, 0.23901, 0.56940, 1.4553, 3.8233", \
+                        "0.068685, 0.082285, 0.12183, 0.23996, 0.57034, 1.4559, 3.8232");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046134, 0.052964, 0.068328, 0.10311, 0.18786, 0.42081, 1.0764", \
-                        "0.046167, 0.053063, 0.068391, 0.10312, 0.18789, 0.42081, 1.0763", \
-                        "0.046169, 0.052878, 0.068391, 0.10313, 0.18789, 0.42082, 1.0763", \
-                        "0.046131, 0.052978, 0.068368, 0.10316, 0.18794, 0.42082, 1.0763", \
-                        "0.046041, 0.053016, 0.068388, 0.10317, 0.18793, 0.42074, 1.0763", \
-                        "0.046013, 0.053159, 0.068394, 0.10312, 0.18792, 0.42082, 1.0762", \
-                        "0.046365, 0.053120, 0.068377, 0.10323, 0.18794, 0.42078, 1.0764");
+                    values ("0.050703, 0.057480, 0.073493, 0.11116, 0.20551, 0.46627, 1.1943", \
+                        "0.050852, 0.057557, 0.073653, 0.11110, 0.20551, 0.46617, 1.1943", \
+                        "0.050845, 0.057624, 0.073589, 0.11113, 0.20553, 0.46628, 1.1939", \
+                        "0.050789, 0.057529, 0.073559, 0.11119, 0.20555, 0.46627, 1.1941", \
+                        "0.050876, 0.057657, 0.073694, 0.11121, 0.20549, 0.46627, 1.1943", \
+                        "0.050764, 0.057437, 0.073638, 0.11120, 0.20555, 0.46627, 1.1942", \
+                        "0.050966, 0.057568, 0.073601, 0.11117, 0.20557, 0.46624, 1.1941");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020393, 0.021536, 0.024515, 0.032253, 0.052669, 0.10706, 0.25212", \
-                        "0.020347, 0.021487, 0.024464, 0.032211, 0.052617, 0.10701, 0.25208", \
-                        "0.020337, 0.021469, 0.024436, 0.032189, 0.052636, 0.10703, 0.25210", \
-                        "0.020562, 0.021678, 0.024637, 0.032396, 0.052874, 0.10730, 0.25241", \
-                        "0.021944, 0.023056, 0.025984, 0.033736, 0.054241, 0.10871, 0.25384", \
-                        "0.025727, 0.026808, 0.029717, 0.037444, 0.057943, 0.11246, 0.25762", \
-                        "0.035103, 0.036151, 0.039015, 0.046696, 0.067152, 0.12168, 0.26692");
+                    values ("0.017944, 0.019087, 0.022058, 0.029761, 0.050162, 0.10453, 0.24948", \
+                        "0.017879, 0.019022, 0.021995, 0.029707, 0.050112, 0.10448, 0.24942", \
+                        "0.017861, 0.018992, 0.021963, 0.029697, 0.050125, 0.10450, 0.24945", \
+                        "0.018123, 0.019246, 0.022208, 0.029961, 0.050432, 0.10484, 0.24981", \
+                        "0.019450, 0.020562, 0.023508, 0.031250, 0.051751, 0.10621, 0.25120", \
+                        "0.022880, 0.023976, 0.026895, 0.034618, 0.055116, 0.10962, 0.25467", \
+                        "0.030859, 0.031937, 0.034825, 0.042517, 0.062987, 0.11750, 0.26266");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032311, 0.031310, 0.028606, 0.021196, 0.0010133, -0.053285, -0.19844", \
-                        "0.031623, 0.030622, 0.027922, 0.020533, 0.00033331, -0.053965, -0.19913", \
-                        "0.030859, 0.029878, 0.027155, 0.019737, -0.00044826, -0.054747, -0.19995", \
-                        "0.030261, 0.029254, 0.026545, 0.019133, -0.0010730, -0.055372, -0.20051", \
-                        "0.029825, 0.028809, 0.026098, 0.018681, -0.0015365, -0.055828, -0.20096", \
-                        "0.029790, 0.028789, 0.026078, 0.018645, -0.0015675, -0.055863, -0.20101", \
-                        "0.030973, 0.029970, 0.027252, 0.019811, -0.00040074, -0.054688, -0.19982");
+                    values ("0.029565, 0.028564, 0.025845, 0.018422, -0.0017709, -0.056086, -0.20123", \
+                        "0.028965, 0.027963, 0.025243, 0.017820, -0.0023770, -0.056688, -0.20183", \
+                        "0.028276, 0.027270, 0.024547, 0.017118, -0.0030871, -0.057395, -0.20254", \
+                        "0.027694, 0.026689, 0.023963, 0.016529, -0.0036802, -0.057988, -0.20313", \
+                        "0.027278, 0.026272, 0.023543, 0.016108, -0.0041093, -0.058418, -0.20355", \
+                        "0.027312, 0.026317, 0.023587, 0.016136, -0.0040876, -0.058386, -0.20353", \
+                        "0.028312, 0.027303, 0.024576, 0.017124, -0.0030955, -0.057397, -0.20253");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.084654, 0.098664, 0.13367, 0.22067, 0.44804, 1.0521, 2.6645", \
-                        "0.091133, 0.10510, 0.14011, 0.22720, 0.45460, 1.0587, 2.6711", \
-                        "0.10633, 0.12017, 0.15502, 0.24225, 0.46988, 1.0741, 2.6866", \
-                        "0.14200, 0.15573, 0.19038, 0.27769, 0.50567, 1.1102, 2.7229", \
-                        "0.21568, 0.22955, 0.26420, 0.35131, 0.57946, 1.1844, 2.7973", \
-                        "0.36010, 0.37481, 0.41036, 0.49784, 0.72604, 1.3312, 2.9445", \
-                        "0.66412, 0.68080, 0.71809, 0.80580, 1.0341, 1.6396, 3.2532");
+                    values ("0.095833, 0.11068, 0.14730, 0.23920, 0.48089, 1.1236, 2.8394", \
+                        "0.10237, 0.11721, 0.15387, 0.24583, 0.48758, 1.1303, 2.8460", \
+                        "0.11739, 0.13213, 0.16879, 0.26099, 0.50301, 1.1458, 2.8616", \
+                        "0.15282, 0.16744, 0.20399, 0.29637, 0.53887, 1.1821, 2.8979", \
+                        "0.22688, 0.24158, 0.27801, 0.37029, 0.61303, 1.2567, 2.9728", \
+                        "0.37187, 0.38710, 0.42411, 0.51664, 0.75945, 1.4034, 3.1200", \
+                        "0.66937, 0.68575, 0.72375, 0.81612, 1.0591, 1.7034, 3.4204");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.47757, 0.48940, 0.51362, 0.55951, 0.64855, 0.84594, 1.3512", \
-                        "0.47903, 0.49082, 0.51506, 0.56093, 0.64996, 0.84733, 1.3526", \
-                        "0.48988, 0.50171, 0.52585, 0.57174, 0.66071, 0.85813, 1.3634", \
-                        "0.52609, 0.53788, 0.56208, 0.60787, 0.69688, 0.89431, 1.3997", \
-                        "0.61962, 0.63148, 0.65557, 0.70134, 0.79028, 0.98764, 1.4929", \
-                        "0.84070, 0.85253, 0.87667, 0.92243, 1.0113, 1.2086, 1.7138", \
-                        "1.2910, 1.3027, 1.3269, 1.3727, 1.4616, 1.6589, 2.1640");
+                    values ("0.47153, 0.48304, 0.50698, 0.55383, 0.64758, 0.86069, 1.4116", \
+                        "0.47291, 0.48437, 0.50836, 0.55524, 0.64894, 0.86213, 1.4130", \
+                        "0.48357, 0.49494, 0.51888, 0.56572, 0.65942, 0.87260, 1.4235", \
+                        "0.51918, 0.53047, 0.55445, 0.60122, 0.69491, 0.90808, 1.4590", \
+                        "0.61186, 0.62321, 0.64715, 0.69386, 0.78750, 1.0006, 1.5515", \
+                        "0.83081, 0.84214, 0.86607, 0.91280, 1.0064, 1.2194, 1.7703", \
+                        "1.2701, 1.2815, 1.3054, 1.3522, 1.4458, 1.6588, 2.2095");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043864, 0.060617, 0.10379, 0.21877, 0.52933, 1.3613, 3.5846", \
-                        "0.043806, 0.060566, 0.10381, 0.21893, 0.52922, 1.3612, 3.5846", \
-                        "0.043977, 0.060657, 0.10378, 0.21893, 0.52931, 1.3612, 3.5846", \
-                        "0.043835, 0.060595, 0.10377, 0.21889, 0.52938, 1.3613, 3.5848", \
-                        "0.045735, 0.061959, 0.10425, 0.21885, 0.52937, 1.3613, 3.5847", \
-                        "0.051667, 0.066666, 0.10737, 0.22026, 0.52953, 1.3613, 3.5846", \
-                        "0.065429, 0.077399, 0.11341, 0.22219, 0.53056, 1.3618, 3.5848");
+                    values ("0.052435, 0.069484, 0.11496, 0.23787, 0.56914, 1.4553, 3.8231", \
+                        "0.052383, 0.069568, 0.11486, 0.23786, 0.56911, 1.4553, 3.8232", \
+                        "0.052258, 0.069524, 0.11494, 0.23786, 0.56915, 1.4552, 3.8233", \
+                        "0.052335, 0.069550, 0.11483, 0.23785, 0.56905, 1.4553, 3.8233", \
+                        "0.054014, 0.070744, 0.11537, 0.23784, 0.56908, 1.4553, 3.8233", \
+                        "0.058803, 0.074469, 0.11790, 0.23901, 0.56940, 1.4553, 3.8233", \
+                        "0.068685, 0.082285, 0.12183, 0.23996, 0.57034, 1.4559, 3.8232");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046134, 0.052964, 0.068328, 0.10311, 0.18786, 0.42081, 1.0764", \
-                        "0.046167, 0.053063, 0.068391, 0.10312, 0.18789, 0.42081, 1.0763", \
-                        "0.046169, 0.052878, 0.068391, 0.10313, 0.18789, 0.42082, 1.0763", \
-                        "0.046131, 0.052978, 0.068368, 0.10316, 0.18794, 0.42082, 1.0763", \
-                        "0.046041, 0.053016, 0.068388, 0.10317, 0.18793, 0.42074, 1.0763", \
-                        "0.046013, 0.053159, 0.068394, 0.10312, 0.18792, 0.42082, 1.0762", \
-                        "0.046365, 0.053120, 0.068377, 0.10323, 0.18794, 0.42078, 1.0764");
+                    values ("0.050703, 0.057480, 0.073493, 0.11116, 0.20551, 0.46627, 1.1943", \
+                        "0.050852, 0.057557, 0.073653, 0.11110, 0.20551, 0.46617, 1.1943", \
+                        "0.050845, 0.057624, 0.073589, 0.11113, 0.20553, 0.46628, 1.1939", \
+                        "0.050789, 0.057529, 0.073559, 0.11119, 0.20555, 0.46627, 1.1941", \
+                        "0.050876, 0.057657, 0.073694, 0.11121, 0.20549, 0.46627, 1.1943", \
+                        "0.050764, 0.057437, 0.073638, 0.11120, 0.20555, 0.46627, 1.1942", \
+                        "0.050966, 0.057568, 0.073601, 0.11117, 0.20557, 0.46624, 1.1941");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045099;
-            rise_capacitance : 0.0045071;
-            fall_capacitance : 0.0045126;
+            capacitance : 0.0045495;
+            rise_capacitance : 0.0045497;
+            fall_capacitance : 0.0045492;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.074923;
+            max_capacitance : 0.068549;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073561, 0.087318, 0.12174, 0.20830, 0.43534, 1.0393, 2.6517", \
-                        "0.079290, 0.092971, 0.12742, 0.21408, 0.44123, 1.0452, 2.6576", \
-                        "0.092581, 0.10616, 0.14059, 0.22753, 0.45498, 1.0592, 2.6716", \
-                        "0.12077, 0.13422, 0.16849, 0.25545, 0.48330, 1.0878, 2.7004", \
-                        "0.17037, 0.18414, 0.21879, 0.30585, 0.53384, 1.1387, 2.7516", \
-                        "0.25976, 0.27422, 0.30956, 0.39701, 0.62549, 1.2306, 2.8438", \
-                        "0.43667, 0.45296, 0.48996, 0.57761, 0.80604, 1.4117, 3.0252");
+                    values ("0.085023, 0.099634, 0.13577, 0.22726, 0.46878, 1.1114, 2.8271", \
+                        "0.090733, 0.10530, 0.14152, 0.23317, 0.47473, 1.1174, 2.8331", \
+                        "0.10381, 0.11832, 0.15467, 0.24669, 0.48859, 1.1314, 2.8471", \
+                        "0.13168, 0.14609, 0.18232, 0.27463, 0.51702, 1.1601, 2.8760", \
+                        "0.18160, 0.19627, 0.23285, 0.32519, 0.56788, 1.2114, 2.9275", \
+                        "0.27192, 0.28703, 0.32396, 0.41651, 0.65978, 1.3036, 3.0201", \
+                        "0.44695, 0.46319, 0.50100, 0.59340, 0.83642, 1.4812, 3.1980");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.40909, 0.42095, 0.44519, 0.49107, 0.58007, 0.77738, 1.2827", \
-                        "0.40845, 0.42029, 0.44450, 0.49040, 0.57936, 0.77673, 1.2820", \
-                        "0.41774, 0.42948, 0.45365, 0.49947, 0.58845, 0.78580, 1.2912", \
-                        "0.45110, 0.46283, 0.48695, 0.53278, 0.62173, 0.81911, 1.3244", \
-                        "0.53600, 0.54781, 0.57197, 0.61771, 0.70662, 0.90402, 1.4094", \
-                        "0.70814, 0.71994, 0.74401, 0.78976, 0.87866, 1.0760, 1.5814", \
-                        "1.0184, 1.0303, 1.0546, 1.1005, 1.1898, 1.3878, 1.8931");
+                    values ("0.40992, 0.42133, 0.44537, 0.49225, 0.58592, 0.79910, 1.3499", \
+                        "0.40891, 0.42036, 0.44440, 0.49129, 0.58500, 0.79815, 1.3491", \
+                        "0.41739, 0.42882, 0.45276, 0.49957, 0.59326, 0.80645, 1.3573", \
+                        "0.44984, 0.46123, 0.48513, 0.53191, 0.62557, 0.83872, 1.3896", \
+                        "0.53365, 0.54510, 0.56900, 0.61574, 0.70934, 0.92255, 1.4734", \
+                        "0.70091, 0.71230, 0.73620, 0.78291, 0.87647, 1.0896, 1.6406", \
+                        "1.0018, 1.0133, 1.0373, 1.0843, 1.1784, 1.3921, 1.9430");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042822, 0.059513, 0.10282, 0.21841, 0.52903, 1.3612, 3.5846", \
-                        "0.042796, 0.059534, 0.10284, 0.21837, 0.52903, 1.3612, 3.5845", \
-                        "0.042855, 0.059538, 0.10283, 0.21841, 0.52907, 1.3611, 3.5845", \
-                        "0.043128, 0.059429, 0.10267, 0.21825, 0.52894, 1.3612, 3.5846", \
-                        "0.045187, 0.061438, 0.10403, 0.21866, 0.52916, 1.3612, 3.5847", \
-                        "0.050036, 0.065417, 0.10668, 0.22013, 0.52973, 1.3613, 3.5846", \
-                        "0.062614, 0.075832, 0.11228, 0.22176, 0.53082, 1.3621, 3.5847");
+                    values ("0.051189, 0.068541, 0.11419, 0.23754, 0.56887, 1.4552, 3.8232", \
+                        "0.051254, 0.068536, 0.11419, 0.23755, 0.56896, 1.4552, 3.8232", \
+                        "0.051248, 0.068524, 0.11409, 0.23753, 0.56888, 1.4552, 3.8232", \
+                        "0.051460, 0.068571, 0.11415, 0.23744, 0.56901, 1.4552, 3.8232", \
+                        "0.053658, 0.070483, 0.11533, 0.23786, 0.56894, 1.4552, 3.8232", \
+                        "0.057802, 0.073774, 0.11749, 0.23902, 0.56979, 1.4552, 3.8232", \
+                        "0.066968, 0.080898, 0.12111, 0.23981, 0.57069, 1.4562, 3.8233");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046147, 0.052801, 0.068352, 0.10307, 0.18783, 0.42074, 1.0763", \
-                        "0.046090, 0.053058, 0.068336, 0.10309, 0.18787, 0.42080, 1.0763", \
-                        "0.046151, 0.052840, 0.068360, 0.10310, 0.18794, 0.42082, 1.0762", \
-                        "0.046132, 0.052956, 0.068354, 0.10312, 0.18791, 0.42081, 1.0763", \
-                        "0.046054, 0.052850, 0.068349, 0.10311, 0.18791, 0.42082, 1.0763", \
-                        "0.046058, 0.053062, 0.068379, 0.10314, 0.18793, 0.42076, 1.0762", \
-                        "0.046345, 0.053308, 0.068869, 0.10377, 0.18887, 0.42147, 1.0764");
+                    values ("0.050991, 0.057473, 0.073535, 0.11113, 0.20552, 0.46621, 1.1941", \
+                        "0.050773, 0.057649, 0.073559, 0.11116, 0.20547, 0.46626, 1.1942", \
+                        "0.050843, 0.057686, 0.073611, 0.11116, 0.20553, 0.46627, 1.1942", \
+                        "0.050873, 0.057594, 0.073478, 0.11118, 0.20555, 0.46628, 1.1940", \
+                        "0.050960, 0.057554, 0.073539, 0.11115, 0.20555, 0.46609, 1.1940", \
+                        "0.050756, 0.057402, 0.073604, 0.11117, 0.20553, 0.46628, 1.1940", \
+                        "0.051360, 0.057986, 0.074135, 0.11188, 0.20664, 0.46704, 1.1940");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019892, 0.021038, 0.024009, 0.031721, 0.052120, 0.10649, 0.25157", \
-                        "0.019831, 0.020966, 0.023933, 0.031653, 0.052065, 0.10645, 0.25152", \
-                        "0.019737, 0.020866, 0.023839, 0.031602, 0.052021, 0.10642, 0.25149", \
-                        "0.019822, 0.020938, 0.023900, 0.031666, 0.052139, 0.10657, 0.25167", \
-                        "0.020870, 0.021980, 0.024916, 0.032661, 0.053170, 0.10764, 0.25275", \
-                        "0.023987, 0.025079, 0.027997, 0.035724, 0.056223, 0.11072, 0.25590", \
-                        "0.031926, 0.032987, 0.035860, 0.043548, 0.064019, 0.11853, 0.26377");
+                    values ("0.017487, 0.018627, 0.021582, 0.029263, 0.049648, 0.10401, 0.24895", \
+                        "0.017398, 0.018540, 0.021500, 0.029195, 0.049587, 0.10395, 0.24889", \
+                        "0.017327, 0.018462, 0.021432, 0.029160, 0.049583, 0.10396, 0.24891", \
+                        "0.017479, 0.018603, 0.021572, 0.029325, 0.049790, 0.10419, 0.24916", \
+                        "0.018499, 0.019612, 0.022558, 0.030305, 0.050800, 0.10525, 0.25025", \
+                        "0.021376, 0.022481, 0.025402, 0.033130, 0.053624, 0.10811, 0.25318", \
+                        "0.028364, 0.029452, 0.032342, 0.040041, 0.060515, 0.11503, 0.26020");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.034611, 0.033615, 0.030908, 0.023481, 0.0032976, -0.051007, -0.19615", \
-                        "0.033655, 0.032655, 0.029946, 0.022538, 0.0023373, -0.051970, -0.19711", \
-                        "0.032759, 0.031759, 0.029036, 0.021620, 0.0014205, -0.052886, -0.19802", \
-                        "0.032118, 0.031115, 0.028388, 0.020969, 0.00075669, -0.053573, -0.19866", \
-                        "0.031741, 0.030739, 0.028030, 0.020593, 0.00037968, -0.053911, -0.19905", \
-                        "0.032083, 0.031077, 0.028354, 0.020915, 0.00070005, -0.053597, -0.19873", \
-                        "0.033090, 0.032092, 0.029369, 0.021924, 0.0017016, -0.052590, -0.19772");
+                    values ("0.031948, 0.030946, 0.028230, 0.020808, 0.00060070, -0.053706, -0.19885", \
+                        "0.031100, 0.030102, 0.027384, 0.019956, -0.00024491, -0.054555, -0.19970", \
+                        "0.030269, 0.029266, 0.026538, 0.019103, -0.0011069, -0.055416, -0.20055", \
+                        "0.029640, 0.028633, 0.025905, 0.018464, -0.0017525, -0.056059, -0.20120", \
+                        "0.029325, 0.028325, 0.025597, 0.018155, -0.0020733, -0.056370, -0.20151", \
+                        "0.029613, 0.028600, 0.025870, 0.018418, -0.0018112, -0.056117, -0.20124", \
+                        "0.030453, 0.029447, 0.026715, 0.019260, -0.00096482, -0.055271, -0.20040");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_027C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.073561, 0.087318, 0.12174, 0.20830, 0.43534, 1.0393, 2.6517", \
-                        "0.079290, 0.092971, 0.12742, 0.21408, 0.44123, 1.0452, 2.6576", \
-                        "0.092581, 0.10616, 0.14059, 0.22753, 0.45498, 1.0592, 2.6716", \
-                        "0.12077, 0.13422, 0.16849, 0.25545, 0.48330, 1.0878, 2.7004", \
-                        "0.17037, 0.18414, 0.21879, 0.30585, 0.53384, 1.1387, 2.7516", \
-                        "0.25976, 0.27422, 0.30956, 0.39701, 0.62549, 1.2306, 2.8438", \
-                        "0.43667, 0.45296, 0.48996, 0.57761, 0.80604, 1.4117, 3.0252");
+                    values ("0.085023, 0.099634, 0.13577, 0.22726, 0.46878, 1.1114, 2.8271", \
+                        "0.090733, 0.10530, 0.14152, 0.23317, 0.47473, 1.1174, 2.8331", \
+                        "0.10381, 0.11832, 0.15467, 0.24669, 0.48859, 1.1314, 2.8471", \
+                        "0.13168, 0.14609, 0.18232, 0.27463, 0.51702, 1.1601, 2.8760", \
+                        "0.18160, 0.19627, 0.23285, 0.32519, 0.56788, 1.2114, 2.9275", \
+                        "0.27192, 0.28703, 0.32396, 0.41651, 0.65978, 1.3036, 3.0201", \
+                        "0.44695, 0.46319, 0.50100, 0.59340, 0.83642, 1.4812, 3.1980");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.40909, 0.42095, 0.44519, 0.49107, 0.58007, 0.77738, 1.2827", \
-                        "0.40845, 0.42029, 0.44450, 0.49040, 0.57936, 0.77673, 1.2820", \
-                        "0.41774, 0.42948, 0.45365, 0.49947, 0.58845, 0.78580, 1.2912", \
-                        "0.45110, 0.46283, 0.48695, 0.53278, 0.62173, 0.81911, 1.3244", \
-                        "0.53600, 0.54781, 0.57197, 0.61771, 0.70662, 0.90402, 1.4094", \
-                        "0.70814, 0.71994, 0.74401, 0.78976, 0.87866, 1.0760, 1.5814", \
-                        "1.0184, 1.0303, 1.0546, 1.1005, 1.1898, 1.3878, 1.8931");
+                    values ("0.40992, 0.42133, 0.44537, 0.49225, 0.58592, 0.79910, 1.3499", \
+                        "0.40891, 0.42036, 0.44440, 0.49129, 0.58500, 0.79815, 1.3491", \
+                        "0.41739, 0.42882, 0.45276, 0.49957, 0.59326, 0.80645, 1.3573", \
+                        "0.44984, 0.46123, 0.48513, 0.53191, 0.62557, 0.83872, 1.3896", \
+                        "0.53365, 0.54510, 0.56900, 0.61574, 0.70934, 0.92255, 1.4734", \
+                        "0.70091, 0.71230, 0.73620, 0.78291, 0.87647, 1.0896, 1.6406", \
+                        "1.0018, 1.0133, 1.0373, 1.0843, 1.1784, 1.3921, 1.9430");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042822, 0.059513, 0.10282, 0.21841, 0.52903, 1.3612, 3.5846", \
-                        "0.042796, 0.059534, 0.10284, 0.21837, 0.52903, 1.3612, 3.5845", \
-                        "0.042855, 0.059538, 0.10283, 0.21841, 0.52907, 1.3611, 3.5845", \
-                        "0.043128, 0.059429, 0.10267, 0.21825, 0.52894, 1.3612, 3.5846", \
-                        "0.045187, 0.061438, 0.10403, 0.21866, 0.52916, 1.3612, 3.5847", \
-                        "0.050036, 0.065417, 0.10668, 0.22013, 0.52973, 1.3613, 3.5846", \
-                        "0.062614, 0.075832, 0.11228, 0.22176, 0.53082, 1.3621, 3.5847");
+                    values ("0.051189, 0.068541, 0.11419, 0.23754, 0.56887, 1.4552, 3.8232", \
+                        "0.051254, 0.068536, 0.11419, 0.23755, 0.56896, 1.4552, 3.8232", \
+                        "0.051248, 0.068524, 0.11409, 0.23753, 0.56888, 1.4552, 3.8232", \
+                        "0.051460, 0.068571, 0.11415, 0.23744, 0.56901, 1.4552, 3.8232", \
+                        "0.053658, 0.070483, 0.11533, 0.23786, 0.56894, 1.4552, 3.8232", \
+                        "0.057802, 0.073774, 0.11749, 0.23902, 0.56979, 1.4552, 3.8232", \
+                        "0.066968, 0.080898, 0.12111, 0.23981, 0.57069, 1.4562, 3.8233");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046147, 0.052801, 0.068352, 0.10307, 0.18783, 0.42074, 1.0763", \
-                        "0.046090, 0.053058, 0.068336, 0.10309, 0.18787, 0.42080, 1.0763", \
-                        "0.046151, 0.052840, 0.068360, 0.10310, 0.18794, 0.42082, 1.0762", \
-                        "0.046132, 0.052956, 0.068354, 0.10312, 0.18791, 0.42081, 1.0763", \
-                        "0.046054, 0.052850, 0.068349, 0.10311, 0.18791, 0.42082, 1.0763", \
-                        "0.046058, 0.053062, 0.068379, 0.10314, 0.18793, 0.42076, 1.0762", \
-                        "0.046345, 0.053308, 0.068869, 0.10377, 0.18887, 0.42147, 1.0764");
+                    values ("0.050991, 0.057473, 0.073535, 0.11113, 0.20552, 0.46621, 1.1941", \
+                        "0.050773, 0.057649, 0.073559, 0.11116, 0.20547, 0.46626, 1.1942", \
+                        "0.050843, 0.057686, 0.073611, 0.11116, 0.20553, 0.46627, 1.1942", \
+                        "0.050873, 0.057594, 0.073478, 0.11118, 0.20555, 0.46628, 1.1940", \
+                        "0.050960, 0.057554, 0.073539, 0.11115, 0.20555, 0.46609, 1.1940", \
+                        "0.050756, 0.057402, 0.073604, 0.11117, 0.20553, 0.46628, 1.1940", \
+                        "0.051360, 0.057986, 0.074135, 0.11188, 0.20664, 0.46704, 1.1940");
                 }
             }
         }

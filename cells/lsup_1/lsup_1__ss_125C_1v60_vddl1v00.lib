@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0043628;
-            rise_capacitance : 0.0043626;
-            fall_capacitance : 0.0043631;
+            capacitance : 0.0044029;
+            rise_capacitance : 0.0044034;
+            fall_capacitance : 0.0044025;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.089014;
+            max_capacitance : 0.081200;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21934, 0.23899, 0.27877, 0.35719, 0.54553, 1.0413, 2.3635", \
-                        "0.22679, 0.24635, 0.28611, 0.36455, 0.55290, 1.0487, 2.3709", \
-                        "0.24434, 0.26399, 0.30368, 0.38207, 0.57044, 1.0662, 2.3884", \
-                        "0.28700, 0.30676, 0.34638, 0.42471, 0.61303, 1.1089, 2.4311", \
-                        "0.39189, 0.41159, 0.45097, 0.52906, 0.71732, 1.2133, 2.5356", \
-                        "0.65201, 0.67147, 0.71042, 0.78806, 0.97609, 1.4723, 2.7951", \
-                        "1.2782, 1.2981, 1.3374, 1.4145, 1.6019, 2.0978, 3.4208");
+                    values ("0.22906, 0.24740, 0.28537, 0.36547, 0.56522, 1.0930, 2.5005", \
+                        "0.23686, 0.25512, 0.29319, 0.37323, 0.57306, 1.1008, 2.5083", \
+                        "0.25505, 0.27328, 0.31124, 0.39131, 0.59111, 1.1189, 2.5264", \
+                        "0.29803, 0.31624, 0.35410, 0.43408, 0.63391, 1.1618, 2.5694", \
+                        "0.40197, 0.42018, 0.45774, 0.53751, 0.73722, 1.2653, 2.6730", \
+                        "0.65763, 0.67524, 0.71220, 0.79144, 0.99102, 1.5193, 2.9275", \
+                        "1.2672, 1.2852, 1.3223, 1.4011, 1.6001, 2.1282, 3.5367");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.95533, 0.96755, 0.99326, 1.0429, 1.1410, 1.3619, 1.9323", \
-                        "0.95934, 0.97154, 0.99727, 1.0469, 1.1450, 1.3659, 1.9365", \
-                        "0.97058, 0.98289, 1.0086, 1.0582, 1.1563, 1.3774, 1.9477", \
-                        "1.0034, 1.0157, 1.0413, 1.0909, 1.1889, 1.4099, 1.9804", \
-                        "1.0926, 1.1049, 1.1305, 1.1801, 1.2778, 1.4987, 2.0689", \
-                        "1.3140, 1.3263, 1.3519, 1.4014, 1.4992, 1.7202, 2.2902", \
-                        "1.8391, 1.8513, 1.8769, 1.9266, 2.0247, 2.2459, 2.8160");
+                    values ("0.89140, 0.90328, 0.92868, 0.97923, 1.0817, 1.3179, 1.9317", \
+                        "0.89538, 0.90732, 0.93281, 0.98335, 1.0858, 1.3221, 1.9359", \
+                        "0.90714, 0.91907, 0.94456, 0.99510, 1.0975, 1.3338, 1.9477", \
+                        "0.94086, 0.95274, 0.97817, 1.0286, 1.1309, 1.3673, 1.9811", \
+                        "1.0307, 1.0426, 1.0680, 1.1184, 1.2205, 1.4566, 2.0703", \
+                        "1.2521, 1.2640, 1.2893, 1.3398, 1.4421, 1.6783, 2.2916", \
+                        "1.7761, 1.7880, 1.8135, 1.8639, 1.9665, 2.2028, 2.8162");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.076937, 0.089044, 0.11715, 0.19808, 0.45022, 1.1504, 3.0262", \
-                        "0.076677, 0.089083, 0.11677, 0.19815, 0.45023, 1.1502, 3.0262", \
-                        "0.076762, 0.089012, 0.11710, 0.19794, 0.45024, 1.1503, 3.0262", \
-                        "0.076890, 0.089034, 0.11713, 0.19807, 0.45013, 1.1503, 3.0261", \
-                        "0.076981, 0.088813, 0.11705, 0.19810, 0.45029, 1.1504, 3.0261", \
-                        "0.077035, 0.089453, 0.11752, 0.19818, 0.45020, 1.1504, 3.0263", \
-                        "0.084862, 0.094379, 0.12008, 0.19879, 0.45046, 1.1505, 3.0264");
+                    values ("0.079028, 0.090374, 0.11974, 0.21041, 0.48457, 1.2344, 3.2402", \
+                        "0.079033, 0.090465, 0.11973, 0.21050, 0.48453, 1.2345, 3.2403", \
+                        "0.079306, 0.090250, 0.11976, 0.21046, 0.48437, 1.2344, 3.2401", \
+                        "0.079085, 0.090339, 0.11971, 0.21045, 0.48456, 1.2344, 3.2403", \
+                        "0.078739, 0.089942, 0.11958, 0.21059, 0.48462, 1.2345, 3.2402", \
+                        "0.077673, 0.089311, 0.11927, 0.21029, 0.48447, 1.2345, 3.2403", \
+                        "0.084164, 0.093677, 0.12103, 0.21109, 0.48493, 1.2345, 3.2404");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047835, 0.055582, 0.072914, 0.11253, 0.21047, 0.48078, 1.2376", \
-                        "0.047816, 0.055579, 0.072925, 0.11254, 0.21041, 0.48082, 1.2376", \
-                        "0.047854, 0.055581, 0.072924, 0.11254, 0.21043, 0.48077, 1.2374", \
-                        "0.047888, 0.055528, 0.072960, 0.11255, 0.21046, 0.48094, 1.2373", \
-                        "0.047821, 0.055550, 0.072949, 0.11256, 0.21051, 0.48091, 1.2372", \
-                        "0.047831, 0.055592, 0.072983, 0.11257, 0.21047, 0.48096, 1.2376", \
-                        "0.047858, 0.055587, 0.072987, 0.11257, 0.21051, 0.48086, 1.2376");
+                    values ("0.052338, 0.059987, 0.078057, 0.12080, 0.22859, 0.52721, 1.3575", \
+                        "0.052306, 0.060059, 0.078131, 0.12081, 0.22862, 0.52762, 1.3575", \
+                        "0.052372, 0.060029, 0.078112, 0.12077, 0.22860, 0.52738, 1.3574", \
+                        "0.052357, 0.060056, 0.078195, 0.12075, 0.22862, 0.52738, 1.3574", \
+                        "0.052374, 0.060038, 0.078159, 0.12079, 0.22859, 0.52728, 1.3571", \
+                        "0.052355, 0.060061, 0.078172, 0.12076, 0.22862, 0.52734, 1.3576", \
+                        "0.052362, 0.059974, 0.078135, 0.12082, 0.22869, 0.52770, 1.3570");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028259, 0.029267, 0.032109, 0.039838, 0.060338, 0.11480, 0.25995", \
-                        "0.028198, 0.029202, 0.032047, 0.039776, 0.060271, 0.11473, 0.25989", \
-                        "0.028122, 0.029134, 0.031972, 0.039684, 0.060203, 0.11465, 0.25982", \
-                        "0.028223, 0.029230, 0.032072, 0.039783, 0.060288, 0.11476, 0.25992", \
-                        "0.029085, 0.030094, 0.032922, 0.040627, 0.061121, 0.11561, 0.26080", \
-                        "0.033083, 0.034072, 0.036872, 0.044518, 0.064982, 0.11951, 0.26476", \
-                        "0.045652, 0.046626, 0.049374, 0.056950, 0.077318, 0.13181, 0.27711");
+                    values ("0.024822, 0.025884, 0.028788, 0.036548, 0.057062, 0.11151, 0.25659", \
+                        "0.024757, 0.025824, 0.028725, 0.036483, 0.057002, 0.11145, 0.25653", \
+                        "0.024691, 0.025756, 0.028656, 0.036414, 0.056936, 0.11139, 0.25647", \
+                        "0.024803, 0.025861, 0.028759, 0.036507, 0.057031, 0.11149, 0.25658", \
+                        "0.025606, 0.026660, 0.029545, 0.037281, 0.057800, 0.11228, 0.25739", \
+                        "0.029078, 0.030124, 0.032979, 0.040667, 0.061157, 0.11568, 0.26085", \
+                        "0.039775, 0.040809, 0.043625, 0.051247, 0.071651, 0.12615, 0.27138");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039262, 0.038238, 0.035497, 0.028071, 0.0079233, -0.046369, -0.19154", \
-                        "0.038986, 0.037981, 0.035223, 0.027798, 0.0076472, -0.046616, -0.19172", \
-                        "0.038486, 0.037475, 0.034725, 0.027306, 0.0071503, -0.047126, -0.19229", \
-                        "0.037815, 0.036791, 0.034045, 0.026622, 0.0064478, -0.047829, -0.19297", \
-                        "0.037113, 0.036091, 0.033347, 0.025915, 0.0057415, -0.048529, -0.19366", \
-                        "0.036545, 0.035521, 0.032768, 0.025324, 0.0051420, -0.049105, -0.19422", \
-                        "0.036091, 0.035074, 0.032324, 0.024900, 0.0047370, -0.049500, -0.19461");
+                    values ("0.034542, 0.033521, 0.030777, 0.023339, 0.0031635, -0.051112, -0.19624", \
+                        "0.034288, 0.033265, 0.030523, 0.023084, 0.0029117, -0.051364, -0.19650", \
+                        "0.033846, 0.032826, 0.030086, 0.022649, 0.0024743, -0.051801, -0.19693", \
+                        "0.033256, 0.032234, 0.029487, 0.022046, 0.0018558, -0.052408, -0.19754", \
+                        "0.032647, 0.031626, 0.028874, 0.021432, 0.0012398, -0.053023, -0.19816", \
+                        "0.032146, 0.031119, 0.028367, 0.020914, 0.00073285, -0.053524, -0.19865", \
+                        "0.031838, 0.030807, 0.028058, 0.020619, 0.00044864, -0.053809, -0.19892");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.21934, 0.23899, 0.27877, 0.35719, 0.54553, 1.0413, 2.3635", \
-                        "0.22679, 0.24635, 0.28611, 0.36455, 0.55290, 1.0487, 2.3709", \
-                        "0.24434, 0.26399, 0.30368, 0.38207, 0.57044, 1.0662, 2.3884", \
-                        "0.28700, 0.30676, 0.34638, 0.42471, 0.61303, 1.1089, 2.4311", \
-                        "0.39189, 0.41159, 0.45097, 0.52906, 0.71732, 1.2133, 2.5356", \
-                        "0.65201, 0.67147, 0.71042, 0.78806, 0.97609, 1.4723, 2.7951", \
-                        "1.2782, 1.2981, 1.3374, 1.4145, 1.6019, 2.0978, 3.4208");
+                    values ("0.22906, 0.24740, 0.28537, 0.36547, 0.56522, 1.0930, 2.5005", \
+                        "0.23686, 0.25512, 0.29319, 0.37323, 0.57306, 1.1008, 2.5083", \
+                        "0.25505, 0.27328, 0.31124, 0.39131, 0.59111, 1.1189, 2.5264", \
+                        "0.29803, 0.31624, 0.35410, 0.43408, 0.63391, 1.1618, 2.5694", \
+                        "0.40197, 0.42018, 0.45774, 0.53751, 0.73722, 1.2653, 2.6730", \
+                        "0.65763, 0.67524, 0.71220, 0.79144, 0.99102, 1.5193, 2.9275", \
+                        "1.2672, 1.2852, 1.3223, 1.4011, 1.6001, 2.1282, 3.5367");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.95533, 0.96755, 0.99326, 1.0429, 1.1410, 1.3619, 1.9323", \
-                        "0.95934, 0.97154, 0.99727, 1.0469, 1.1450, 1.3659, 1.9365", \
-                        "0.97058, 0.98289, 1.0086, 1.0582, 1.1563, 1.3774, 1.9477", \
-                        "1.0034, 1.0157, 1.0413, 1.0909, 1.1889, 1.4099, 1.9804", \
-                        "1.0926, 1.1049, 1.1305, 1.1801, 1.2778, 1.4987, 2.0689", \
-                        "1.3140, 1.3263, 1.3519, 1.4014, 1.4992, 1.7202, 2.2902", \
-                        "1.8391, 1.8513, 1.8769, 1.9266, 2.0247, 2.2459, 2.8160");
+                    values ("0.89140, 0.90328, 0.92868, 0.97923, 1.0817, 1.3179, 1.9317", \
+                        "0.89538, 0.90732, 0.93281, 0.98335, 1.0858, 1.3221, 1.9359", \
+                        "0.90714, 0.91907, 0.94456, 0.99510, 1.0975, 1.3338, 1.9477", \
+                        "0.94086, 0.95274, 0.97817, 1.0286, 1.1309, 1.3673, 1.9811", \
+                        "1.0307, 1.0426, 1.0680, 1.1184, 1.2205, 1.4566, 2.0703", \
+                        "1.2521, 1.2640, 1.2893, 1.3398, 1.4421, 1.6783, 2.2916", \
+                        "1.7761, 1.7880, 1.8135, 1.8639, 1.9665, 2.2028, 2.8162");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.076937, 0.089044, 0.11715, 0.19808, 0.45022, 1.1504, 3.0262", \
-                        "0.076677, 0.089083, 0.11677, 0.19815, 0.45023, 1.1502, 3.0262", \
-                        "0.076762, 0.089012, 0.11710, 0.19794, 0.45024, 1.1503, 3.0262", \
-                        "0.076890, 0.089034, 0.11713, 0.19807, 0.45013, 1.1503, 3.0261", \
-                        "0.076981, 0.088813, 0.11705, 0.19810, 0.45029, 1.1504, 3.0261", \
-                        "0.077035, 0.089453, 0.11752, 0.19818, 0.45020, 1.1504, 3.0263", \
-                        "0.084862, 0.094379, 0.12008, 0.19879, 0.45046, 1.1505, 3.0264");
+                    values ("0.079028, 0.090374, 0.11974, 0.21041, 0.48457, 1.2344, 3.2402", \
+                        "0.079033, 0.090465, 0.11973, 0.21050, 0.48453, 1.2345, 3.2403", \
+                        "0.079306, 0.090250, 0.11976, 0.21046, 0.48437, 1.2344, 3.2401", \
+                        "0.079085, 0.090339, 0.11971, 0.21045, 0.48456, 1.2344, 3.2403", \
+                        "0.078739, 0.089942, 0.11958, 0.21059, 0.48462, 1.2345, 3.2402", \
+                        "0.077673, 0.089311, 0.11927, 0.21029, 0.48447, 1.2345, 3.2403", \
+                        "0.084164, 0.093677, 0.12103, 0.21109, 0.48493, 1.2345, 3.2404");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047835, 0.055582, 0.072914, 0.11253, 0.21047, 0.48078, 1.2376", \
-                        "0.047816, 0.055579, 0.072925, 0.11254, 0.21041, 0.48082, 1.2376", \
-                        "0.047854, 0.055581, 0.072924, 0.11254, 0.21043, 0.48077, 1.2374", \
-                        "0.047888, 0.055528, 0.072960, 0.11255, 0.21046, 0.48094, 1.2373", \
-                        "0.047821, 0.055550, 0.072949, 0.11256, 0.21051, 0.48091, 1.2372", \
-                        "0.047831, 0.055592, 0.072983, 0.11257, 0.21047, 0.48096, 1.2376", \
-                        "0.047858, 0.055587, 0.072987, 0.11257, 0.21051, 0.48086, 1.2376");
+                    values ("0.052338, 0.059987, 0.078057, 0.12080, 0.22859, 0.52721, 1.3575", \
+                        "0.052306, 0.060059, 0.078131, 0.12081, 0.22862, 0.52762, 1.3575", \
+                        "0.052372, 0.060029, 0.078112, 0.12077, 0.22860, 0.52738, 1.3574", \
+                        "0.052357, 0.060056, 0.078195, 0.12075, 0.22862, 0.52738, 1.3574", \
+                        "0.052374, 0.060038, 0.078159, 0.12079, 0.22859, 0.52728, 1.3571", \
+                        "0.052355, 0.060061, 0.078172, 0.12076, 0.22862, 0.52734, 1.3576", \
+                        "0.052362, 0.059974, 0.078135, 0.12082, 0.22869, 0.52770, 1.3570");
                 }
             }
         }

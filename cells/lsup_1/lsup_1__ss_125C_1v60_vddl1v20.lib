@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044678;
-            rise_capacitance : 0.0044653;
-            fall_capacitance : 0.0044704;
+            capacitance : 0.0045059;
+            rise_capacitance : 0.0045061;
+            fall_capacitance : 0.0045058;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.089047;
+            max_capacitance : 0.081208;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10560, 0.11819, 0.14902, 0.22275, 0.41008, 0.90558, 2.2276", \
-                        "0.11240, 0.12501, 0.15583, 0.22958, 0.41695, 0.91242, 2.2344", \
-                        "0.12856, 0.14115, 0.17189, 0.24561, 0.43307, 0.92857, 2.2505", \
-                        "0.16737, 0.17980, 0.21035, 0.28401, 0.47161, 0.96734, 2.2895", \
-                        "0.25985, 0.27223, 0.30256, 0.37601, 0.56374, 1.0599, 2.3822", \
-                        "0.45826, 0.47229, 0.50407, 0.57769, 0.76525, 1.2615, 2.5842", \
-                        "0.88021, 0.89859, 0.93474, 1.0099, 1.1972, 1.6933, 3.0163");
+                    values ("0.11439, 0.12772, 0.15995, 0.23707, 0.43600, 0.96338, 2.3706", \
+                        "0.12136, 0.13471, 0.16693, 0.24413, 0.44306, 0.97037, 2.3777", \
+                        "0.13758, 0.15090, 0.18309, 0.26033, 0.45937, 0.98674, 2.3941", \
+                        "0.17628, 0.18946, 0.22141, 0.29868, 0.49797, 1.0256, 2.4330", \
+                        "0.26845, 0.28150, 0.31323, 0.39035, 0.58986, 1.1180, 2.5256", \
+                        "0.46636, 0.48039, 0.51302, 0.59015, 0.78960, 1.3179, 2.7260", \
+                        "0.87808, 0.89514, 0.93055, 1.0085, 1.2077, 1.7360, 3.1444");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.52367, 0.53595, 0.56159, 0.61121, 0.70922, 0.93039, 1.5008", \
-                        "0.52677, 0.53908, 0.56471, 0.61434, 0.71242, 0.93354, 1.5040", \
-                        "0.53777, 0.54998, 0.57563, 0.62525, 0.72330, 0.94448, 1.5149", \
-                        "0.57110, 0.58333, 0.60894, 0.65847, 0.75649, 0.97766, 1.5481", \
-                        "0.65833, 0.67061, 0.69624, 0.74574, 0.84363, 1.0648, 1.6351", \
-                        "0.86680, 0.87906, 0.90467, 0.95423, 1.0521, 1.2732, 1.8435", \
-                        "1.2867, 1.2989, 1.3246, 1.3741, 1.4720, 1.6932, 2.2633");
+                    values ("0.51000, 0.52189, 0.54738, 0.59791, 0.70041, 0.93665, 1.5504", \
+                        "0.51309, 0.52494, 0.55044, 0.60100, 0.70350, 0.93973, 1.5536", \
+                        "0.52394, 0.53590, 0.56134, 0.61190, 0.71440, 0.95067, 1.5645", \
+                        "0.55719, 0.56907, 0.59451, 0.64496, 0.74735, 0.98368, 1.5975", \
+                        "0.64392, 0.65581, 0.68124, 0.73165, 0.83401, 1.0702, 1.6840", \
+                        "0.85047, 0.86240, 0.88783, 0.93826, 1.0406, 1.2768, 1.8907", \
+                        "1.2563, 1.2683, 1.2937, 1.3441, 1.4466, 1.6828, 2.2962");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042997, 0.057073, 0.093319, 0.18851, 0.44843, 1.1498, 3.0257", \
-                        "0.043082, 0.057067, 0.093413, 0.18877, 0.44845, 1.1498, 3.0257", \
-                        "0.043002, 0.057042, 0.093399, 0.18876, 0.44837, 1.1497, 3.0257", \
-                        "0.043057, 0.057163, 0.093357, 0.18868, 0.44843, 1.1498, 3.0258", \
-                        "0.044292, 0.057939, 0.093597, 0.18864, 0.44833, 1.1498, 3.0257", \
-                        "0.055975, 0.067244, 0.098733, 0.18985, 0.44864, 1.1499, 3.0258", \
-                        "0.078303, 0.087083, 0.11247, 0.19464, 0.44958, 1.1500, 3.0256");
+                    values ("0.050452, 0.064914, 0.10266, 0.20468, 0.48363, 1.2339, 3.2398", \
+                        "0.050419, 0.064860, 0.10264, 0.20473, 0.48361, 1.2340, 3.2399", \
+                        "0.050398, 0.064935, 0.10267, 0.20472, 0.48361, 1.2340, 3.2399", \
+                        "0.050570, 0.065012, 0.10265, 0.20464, 0.48365, 1.2338, 3.2396", \
+                        "0.051334, 0.065432, 0.10292, 0.20477, 0.48363, 1.2339, 3.2399", \
+                        "0.060462, 0.072410, 0.10681, 0.20572, 0.48358, 1.2341, 3.2399", \
+                        "0.078607, 0.088605, 0.11680, 0.20906, 0.48472, 1.2344, 3.2399");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047609, 0.055252, 0.072714, 0.11229, 0.21027, 0.48082, 1.2372", \
-                        "0.047658, 0.055303, 0.072679, 0.11231, 0.21030, 0.48091, 1.2372", \
-                        "0.047609, 0.055352, 0.072726, 0.11232, 0.21029, 0.48098, 1.2374", \
-                        "0.047605, 0.055340, 0.072693, 0.11232, 0.21033, 0.48086, 1.2373", \
-                        "0.047587, 0.055353, 0.072729, 0.11235, 0.21042, 0.48085, 1.2377", \
-                        "0.047662, 0.055288, 0.072741, 0.11235, 0.21033, 0.48099, 1.2375", \
-                        "0.047671, 0.055430, 0.072842, 0.11237, 0.21045, 0.48096, 1.2376");
+                    values ("0.052286, 0.059998, 0.078053, 0.12065, 0.22858, 0.52737, 1.3573", \
+                        "0.052270, 0.059990, 0.078049, 0.12069, 0.22861, 0.52724, 1.3575", \
+                        "0.052302, 0.059878, 0.077946, 0.12068, 0.22863, 0.52735, 1.3575", \
+                        "0.052270, 0.059976, 0.078050, 0.12069, 0.22867, 0.52748, 1.3576", \
+                        "0.052289, 0.059985, 0.078040, 0.12069, 0.22866, 0.52734, 1.3575", \
+                        "0.052283, 0.059973, 0.078043, 0.12069, 0.22861, 0.52729, 1.3572", \
+                        "0.052442, 0.060067, 0.078045, 0.12066, 0.22857, 0.52763, 1.3573");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.022212, 0.023338, 0.026319, 0.034111, 0.054554, 0.10896, 0.25409", \
-                        "0.022162, 0.023288, 0.026267, 0.034048, 0.054481, 0.10891, 0.25404", \
-                        "0.022149, 0.023268, 0.026244, 0.034023, 0.054486, 0.10889, 0.25405", \
-                        "0.022413, 0.023523, 0.026470, 0.034248, 0.054736, 0.10917, 0.25432", \
-                        "0.024034, 0.025124, 0.028043, 0.035801, 0.056319, 0.11081, 0.25598", \
-                        "0.029055, 0.030110, 0.032978, 0.040684, 0.061185, 0.11571, 0.26094", \
-                        "0.040818, 0.041819, 0.044602, 0.052204, 0.072609, 0.12712, 0.27242");
+                    values ("0.019650, 0.020789, 0.023775, 0.031533, 0.051975, 0.10637, 0.25143", \
+                        "0.019588, 0.020729, 0.023718, 0.031481, 0.051924, 0.10631, 0.25138", \
+                        "0.019567, 0.020700, 0.023685, 0.031454, 0.051910, 0.10631, 0.25137", \
+                        "0.019844, 0.020962, 0.023921, 0.031690, 0.052178, 0.10660, 0.25168", \
+                        "0.021377, 0.022481, 0.025423, 0.033179, 0.053694, 0.10817, 0.25328", \
+                        "0.025920, 0.026986, 0.029881, 0.037604, 0.058107, 0.11262, 0.25779", \
+                        "0.035963, 0.037005, 0.039835, 0.047475, 0.067898, 0.12243, 0.26766");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032334, 0.031314, 0.028585, 0.021180, 0.0010512, -0.053221, -0.19838", \
-                        "0.031918, 0.030899, 0.028173, 0.020767, 0.00061080, -0.053649, -0.19884", \
-                        "0.031316, 0.030308, 0.027562, 0.020150, 0.000016376, -0.054263, -0.19937", \
-                        "0.030711, 0.029689, 0.026965, 0.019544, -0.00062471, -0.054873, -0.20005", \
-                        "0.030233, 0.029207, 0.026476, 0.019058, -0.0010982, -0.055368, -0.20053", \
-                        "0.030115, 0.029089, 0.026359, 0.018938, -0.0012314, -0.055495, -0.20062", \
-                        "0.031660, 0.030629, 0.027905, 0.020471, 0.00030232, -0.053949, -0.19907");
+                    values ("0.029375, 0.028361, 0.025633, 0.018211, -0.0019586, -0.056239, -0.20137", \
+                        "0.028997, 0.027981, 0.025248, 0.017834, -0.0023380, -0.056617, -0.20175", \
+                        "0.028460, 0.027447, 0.024712, 0.017288, -0.0028896, -0.057164, -0.20229", \
+                        "0.027908, 0.026891, 0.024155, 0.016720, -0.0034626, -0.057734, -0.20286", \
+                        "0.027463, 0.026446, 0.023700, 0.016268, -0.0039053, -0.058188, -0.20331", \
+                        "0.027436, 0.026414, 0.023676, 0.016250, -0.0039402, -0.058215, -0.20334", \
+                        "0.028768, 0.027757, 0.025006, 0.017571, -0.0026101, -0.056882, -0.20200");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10560, 0.11819, 0.14902, 0.22275, 0.41008, 0.90558, 2.2276", \
-                        "0.11240, 0.12501, 0.15583, 0.22958, 0.41695, 0.91242, 2.2344", \
-                        "0.12856, 0.14115, 0.17189, 0.24561, 0.43307, 0.92857, 2.2505", \
-                        "0.16737, 0.17980, 0.21035, 0.28401, 0.47161, 0.96734, 2.2895", \
-                        "0.25985, 0.27223, 0.30256, 0.37601, 0.56374, 1.0599, 2.3822", \
-                        "0.45826, 0.47229, 0.50407, 0.57769, 0.76525, 1.2615, 2.5842", \
-                        "0.88021, 0.89859, 0.93474, 1.0099, 1.1972, 1.6933, 3.0163");
+                    values ("0.11439, 0.12772, 0.15995, 0.23707, 0.43600, 0.96338, 2.3706", \
+                        "0.12136, 0.13471, 0.16693, 0.24413, 0.44306, 0.97037, 2.3777", \
+                        "0.13758, 0.15090, 0.18309, 0.26033, 0.45937, 0.98674, 2.3941", \
+                        "0.17628, 0.18946, 0.22141, 0.29868, 0.49797, 1.0256, 2.4330", \
+                        "0.26845, 0.28150, 0.31323, 0.39035, 0.58986, 1.1180, 2.5256", \
+                        "0.46636, 0.48039, 0.51302, 0.59015, 0.78960, 1.3179, 2.7260", \
+                        "0.87808, 0.89514, 0.93055, 1.0085, 1.2077, 1.7360, 3.1444");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.52367, 0.53595, 0.56159, 0.61121, 0.70922, 0.93039, 1.5008", \
-                        "0.52677, 0.53908, 0.56471, 0.61434, 0.71242, 0.93354, 1.5040", \
-                        "0.53777, 0.54998, 0.57563, 0.62525, 0.72330, 0.94448, 1.5149", \
-                        "0.57110, 0.58333, 0.60894, 0.65847, 0.75649, 0.97766, 1.5481", \
-                        "0.65833, 0.67061, 0.69624, 0.74574, 0.84363, 1.0648, 1.6351", \
-                        "0.86680, 0.87906, 0.90467, 0.95423, 1.0521, 1.2732, 1.8435", \
-                        "1.2867, 1.2989, 1.3246, 1.3741, 1.4720, 1.6932, 2.2633");
+                    values ("0.51000, 0.52189, 0.54738, 0.59791, 0.70041, 0.93665, 1.5504", \
+                        "0.51309, 0.52494, 0.55044, 0.60100, 0.70350, 0.93973, 1.5536", \
+                        "0.52394, 0.53590, 0.56134, 0.61190, 0.71440, 0.95067, 1.5645", \
+                        "0.55719, 0.56907, 0.59451, 0.64496, 0.74735, 0.98368, 1.5975", \
+                        "0.64392, 0.65581, 0.68124, 0.73165, 0.83401, 1.0702, 1.6840", \
+                        "0.85047, 0.86240, 0.88783, 0.93826, 1.0406, 1.2768, 1.8907", \
+                        "1.2563, 1.2683, 1.2937, 1.3441, 1.4466, 1.6828, 2.2962");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042997, 0.057073, 0.093319, 0.18851, 0.44843, 1.1498, 3.0257", \
-                        "0.043082, 0.057067, 0.093413, 0.18877, 0.44845, 1.1498, 3.0257", \
-                        "0.043002, 0.057042, 0.093399, 0.18876, 0.44837, 1.1497, 3.0257", \
-                        "0.043057, 0.057163, 0.093357, 0.18868, 0.44843, 1.1498, 3.0258", \
-                        "0.044292, 0.057939, 0.093597, 0.18864, 0.44833, 1.1498, 3.0257", \
-                        "0.055975, 0.067244, 0.098733, 0.18985, 0.44864, 1.1499, 3.0258", \
-                        "0.078303, 0.087083, 0.11247, 0.19464, 0.44958, 1.1500, 3.0256");
+                    values ("0.050452, 0.064914, 0.10266, 0.20468, 0.48363, 1.2339, 3.2398", \
+                        "0.050419, 0.064860, 0.10264, 0.20473, 0.48361, 1.2340, 3.2399", \
+                        "0.050398, 0.064935, 0.10267, 0.20472, 0.48361, 1.2340, 3.2399", \
+                        "0.050570, 0.065012, 0.10265, 0.20464, 0.48365, 1.2338, 3.2396", \
+                        "0.051334, 0.065432, 0.10292, 0.20477, 0.48363, 1.2339, 3.2399", \
+                        "0.060462, 0.072410, 0.10681, 0.20572, 0.48358, 1.2341, 3.2399", \
+                        "0.078607, 0.088605, 0.11680, 0.20906, 0.48472, 1.2344, 3.2399");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047609, 0.055252, 0.072714, 0.11229, 0.21027, 0.48082, 1.2372", \
-                        "0.047658, 0.055303, 0.072679, 0.11231, 0.21030, 0.48091, 1.2372", \
-                        "0.047609, 0.055352, 0.072726, 0.11232, 0.21029, 0.48098, 1.2374", \
-                        "0.047605, 0.055340, 0.072693, 0.11232, 0.21033, 0.48086, 1.2373", \
-                        "0.047587, 0.055353, 0.072729, 0.11235, 0.21042, 0.48085, 1.2377", \
-                        "0.047662, 0.055288, 0.072741, 0.11235, 0.21033, 0.48099, 1.2375", \
-                        "0.047671, 0.055430, 0.072842, 0.11237, 0.21045, 0.48096, 1.2376");
+                    values ("0.052286, 0.059998, 0.078053, 0.12065, 0.22858, 0.52737, 1.3573", \
+                        "0.052270, 0.059990, 0.078049, 0.12069, 0.22861, 0.52724, 1.3575", \
+                        "0.052302, 0.059878, 0.077946, 0.12068, 0.22863, 0.52735, 1.3575", \
+                        "0.052270, 0.059976, 0.078050, 0.12069, 0.22867, 0.52748, 1.3576", \
+                        "0.052289, 0.059985, 0.078040, 0.12069, 0.22866, 0.52734, 1.3575", \
+                        "0.052283, 0.059973, 0.078043, 0.12069, 0.22861, 0.52729, 1.3572", \
+                        "0.052442, 0.060067, 0.078045, 0.12066, 0.22857, 0.52763, 1.3573");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045528;
-            rise_capacitance : 0.0045534;
-            fall_capacitance : 0.0045522;
+            capacitance : 0.0045954;
+            rise_capacitance : 0.0045958;
+            fall_capacitance : 0.0045951;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.089026;
+            max_capacitance : 0.081193;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080025, 0.091890, 0.12147, 0.19398, 0.38073, 0.87604, 2.1980", \
-                        "0.086143, 0.098009, 0.12757, 0.20008, 0.38689, 0.88220, 2.2041", \
-                        "0.10060, 0.11237, 0.14183, 0.21449, 0.40143, 0.89686, 2.2188", \
-                        "0.13432, 0.14594, 0.17526, 0.24799, 0.43527, 0.93095, 2.2530", \
-                        "0.20188, 0.21394, 0.24355, 0.31612, 0.50362, 0.99960, 2.3219", \
-                        "0.32985, 0.34343, 0.37470, 0.44816, 0.63584, 1.1321, 2.4547", \
-                        "0.59132, 0.60900, 0.64428, 0.71909, 0.90660, 1.4032, 2.7260");
+                    values ("0.088847, 0.10160, 0.13273, 0.20896, 0.40750, 0.93471, 2.3420", \
+                        "0.095028, 0.10776, 0.13892, 0.21519, 0.41375, 0.94098, 2.3482", \
+                        "0.10938, 0.12202, 0.15317, 0.22966, 0.42838, 0.95566, 2.3630", \
+                        "0.14286, 0.15535, 0.18641, 0.26308, 0.46227, 0.98985, 2.3972", \
+                        "0.21056, 0.22332, 0.25456, 0.33116, 0.53054, 1.0586, 2.4662", \
+                        "0.33902, 0.35284, 0.38515, 0.46234, 0.66206, 1.1903, 2.5982", \
+                        "0.59643, 0.61275, 0.64757, 0.72535, 0.92482, 1.4536, 2.8618");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.41623, 0.42844, 0.45410, 0.50373, 0.60170, 0.82275, 1.3931", \
-                        "0.41739, 0.42962, 0.45529, 0.50488, 0.60285, 0.82396, 1.3943", \
-                        "0.42647, 0.43868, 0.46435, 0.51391, 0.61185, 0.83294, 1.4034", \
-                        "0.45751, 0.46978, 0.49536, 0.54493, 0.64288, 0.86390, 1.4344", \
-                        "0.53813, 0.55040, 0.57597, 0.62547, 0.72337, 0.94451, 1.5149", \
-                        "0.70116, 0.71336, 0.73893, 0.78841, 0.88627, 1.1073, 1.6778", \
-                        "0.97528, 0.98754, 1.0132, 1.0630, 1.1612, 1.3830, 1.9532");
+                    values ("0.41313, 0.42509, 0.45057, 0.50108, 0.60352, 0.83973, 1.4536", \
+                        "0.41413, 0.42605, 0.45154, 0.50210, 0.60453, 0.84075, 1.4546", \
+                        "0.42292, 0.43485, 0.46025, 0.51079, 0.61321, 0.84946, 1.4633", \
+                        "0.45334, 0.46531, 0.49074, 0.54117, 0.64359, 0.87985, 1.4937", \
+                        "0.53306, 0.54496, 0.57033, 0.62074, 0.72311, 0.95939, 1.5731", \
+                        "0.69011, 0.70208, 0.72742, 0.77783, 0.88016, 1.1164, 1.7302", \
+                        "0.95234, 0.96435, 0.98987, 1.0405, 1.1434, 1.3803, 1.9941");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039004, 0.053359, 0.090175, 0.18716, 0.44792, 1.1496, 3.0255", \
-                        "0.039029, 0.053354, 0.090287, 0.18697, 0.44794, 1.1496, 3.0255", \
-                        "0.039081, 0.053386, 0.090256, 0.18720, 0.44797, 1.1495, 3.0255", \
-                        "0.039373, 0.053478, 0.090356, 0.18715, 0.44793, 1.1496, 3.0256", \
-                        "0.042805, 0.056225, 0.091542, 0.18703, 0.44800, 1.1496, 3.0254", \
-                        "0.052587, 0.064463, 0.097145, 0.18950, 0.44852, 1.1496, 3.0253", \
-                        "0.074144, 0.083522, 0.10957, 0.19388, 0.44960, 1.1504, 3.0257");
+                    values ("0.046658, 0.061551, 0.10017, 0.20347, 0.48332, 1.2338, 3.2396", \
+                        "0.046789, 0.061536, 0.10016, 0.20355, 0.48315, 1.2337, 3.2397", \
+                        "0.046714, 0.061553, 0.10017, 0.20334, 0.48327, 1.2338, 3.2397", \
+                        "0.046986, 0.061623, 0.10019, 0.20337, 0.48323, 1.2339, 3.2397", \
+                        "0.049889, 0.064084, 0.10140, 0.20365, 0.48332, 1.2337, 3.2397", \
+                        "0.058268, 0.070859, 0.10567, 0.20588, 0.48367, 1.2339, 3.2395", \
+                        "0.075360, 0.085506, 0.11474, 0.20824, 0.48476, 1.2347, 3.2399");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047524, 0.055240, 0.072554, 0.11222, 0.21023, 0.48082, 1.2377", \
-                        "0.047531, 0.055285, 0.072643, 0.11225, 0.21027, 0.48096, 1.2377", \
-                        "0.047557, 0.055279, 0.072597, 0.11223, 0.21028, 0.48091, 1.2377", \
-                        "0.047592, 0.055214, 0.072678, 0.11228, 0.21032, 0.48091, 1.2375", \
-                        "0.047533, 0.055210, 0.072615, 0.11229, 0.21032, 0.48079, 1.2375", \
-                        "0.047560, 0.055209, 0.072710, 0.11230, 0.21029, 0.48096, 1.2377", \
-                        "0.047824, 0.055595, 0.073002, 0.11285, 0.21128, 0.48170, 1.2378");
+                    values ("0.052215, 0.059931, 0.078030, 0.12066, 0.22853, 0.52723, 1.3575", \
+                        "0.052276, 0.059866, 0.078038, 0.12067, 0.22861, 0.52726, 1.3575", \
+                        "0.052277, 0.059936, 0.078025, 0.12063, 0.22858, 0.52727, 1.3575", \
+                        "0.052283, 0.059928, 0.078031, 0.12061, 0.22865, 0.52735, 1.3572", \
+                        "0.052231, 0.059817, 0.078029, 0.12064, 0.22861, 0.52724, 1.3575", \
+                        "0.052197, 0.059790, 0.077923, 0.12070, 0.22865, 0.52764, 1.3574", \
+                        "0.052559, 0.060248, 0.078462, 0.12130, 0.22960, 0.52843, 1.3576");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021076, 0.022213, 0.025199, 0.032945, 0.053356, 0.10776, 0.25288", \
-                        "0.021006, 0.022152, 0.025137, 0.032903, 0.053315, 0.10770, 0.25283", \
-                        "0.020999, 0.022134, 0.025115, 0.032876, 0.053320, 0.10772, 0.25285", \
-                        "0.021280, 0.022402, 0.025361, 0.033134, 0.053618, 0.10805, 0.25319", \
-                        "0.022814, 0.023915, 0.026851, 0.034601, 0.055110, 0.10959, 0.25477", \
-                        "0.026977, 0.028043, 0.030931, 0.038647, 0.059144, 0.11367, 0.25889", \
-                        "0.037028, 0.038037, 0.040832, 0.048457, 0.068896, 0.12343, 0.26870");
+                    values ("0.018618, 0.019767, 0.022746, 0.030467, 0.050876, 0.10525, 0.25031", \
+                        "0.018547, 0.019696, 0.022678, 0.030405, 0.050816, 0.10519, 0.25025", \
+                        "0.018530, 0.019669, 0.022647, 0.030396, 0.050829, 0.10521, 0.25027", \
+                        "0.018849, 0.019971, 0.022941, 0.030713, 0.051187, 0.10560, 0.25068", \
+                        "0.020322, 0.021427, 0.024372, 0.032130, 0.052638, 0.10710, 0.25221", \
+                        "0.024148, 0.025230, 0.028130, 0.035862, 0.056362, 0.11087, 0.25603", \
+                        "0.032976, 0.034025, 0.036866, 0.044527, 0.064975, 0.11951, 0.26474");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033377, 0.032354, 0.029641, 0.022230, 0.0020906, -0.052195, -0.19737", \
-                        "0.032711, 0.031699, 0.028975, 0.021561, 0.0014094, -0.052896, -0.19804", \
-                        "0.031924, 0.030904, 0.028170, 0.020759, 0.00060828, -0.053654, -0.19878", \
-                        "0.031261, 0.030244, 0.027511, 0.020105, -0.000068982, -0.054348, -0.19945", \
-                        "0.030861, 0.029837, 0.027102, 0.019688, -0.00048940, -0.054763, -0.19988", \
-                        "0.031358, 0.030341, 0.027609, 0.020182, 0.0000013560, -0.054268, -0.19939", \
-                        "0.032815, 0.031799, 0.029063, 0.021633, 0.0014523, -0.052812, -0.19792");
+                    values ("0.030651, 0.029630, 0.026902, 0.019487, -0.00068658, -0.054976, -0.20011", \
+                        "0.030045, 0.029027, 0.026303, 0.018885, -0.0012934, -0.055577, -0.20070", \
+                        "0.029332, 0.028314, 0.025582, 0.018165, -0.0020206, -0.056306, -0.20143", \
+                        "0.028704, 0.027692, 0.024956, 0.017532, -0.0026554, -0.056941, -0.20206", \
+                        "0.028373, 0.027353, 0.024618, 0.017186, -0.0030089, -0.057288, -0.20240", \
+                        "0.028818, 0.027797, 0.025058, 0.017620, -0.0025760, -0.056853, -0.20197", \
+                        "0.030070, 0.029049, 0.026302, 0.018861, -0.0013326, -0.055602, -0.20072");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.080025, 0.091890, 0.12147, 0.19398, 0.38073, 0.87604, 2.1980", \
-                        "0.086143, 0.098009, 0.12757, 0.20008, 0.38689, 0.88220, 2.2041", \
-                        "0.10060, 0.11237, 0.14183, 0.21449, 0.40143, 0.89686, 2.2188", \
-                        "0.13432, 0.14594, 0.17526, 0.24799, 0.43527, 0.93095, 2.2530", \
-                        "0.20188, 0.21394, 0.24355, 0.31612, 0.50362, 0.99960, 2.3219", \
-                        "0.32985, 0.34343, 0.37470, 0.44816, 0.63584, 1.1321, 2.4547", \
-                        "0.59132, 0.60900, 0.64428, 0.71909, 0.90660, 1.4032, 2.7260");
+                    values ("0.088847, 0.10160, 0.13273, 0.20896, 0.40750, 0.93471, 2.3420", \
+                        "0.095028, 0.10776, 0.13892, 0.21519, 0.41375, 0.94098, 2.3482", \
+                        "0.10938, 0.12202, 0.15317, 0.22966, 0.42838, 0.95566, 2.3630", \
+                        "0.14286, 0.15535, 0.18641, 0.26308, 0.46227, 0.98985, 2.3972", \
+                        "0.21056, 0.22332, 0.25456, 0.33116, 0.53054, 1.0586, 2.4662", \
+                        "0.33902, 0.35284, 0.38515, 0.46234, 0.66206, 1.1903, 2.5982", \
+                        "0.59643, 0.61275, 0.64757, 0.72535, 0.92482, 1.4536, 2.8618");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.41623, 0.42844, 0.45410, 0.50373, 0.60170, 0.82275, 1.3931", \
-                        "0.41739, 0.42962, 0.45529, 0.50488, 0.60285, 0.82396, 1.3943", \
-                        "0.42647, 0.43868, 0.46435, 0.51391, 0.61185, 0.83294, 1.4034", \
-                        "0.45751, 0.46978, 0.49536, 0.54493, 0.64288, 0.86390, 1.4344", \
-                        "0.53813, 0.55040, 0.57597, 0.62547, 0.72337, 0.94451, 1.5149", \
-                        "0.70116, 0.71336, 0.73893, 0.78841, 0.88627, 1.1073, 1.6778", \
-                        "0.97528, 0.98754, 1.0132, 1.0630, 1.1612, 1.3830, 1.9532");
+                    values ("0.41313, 0.42509, 0.45057, 0.50108, 0.60352, 0.83973, 1.4536", \
+                        "0.41413, 0.42605, 0.45154, 0.50210, 0.60453, 0.84075, 1.4546", \
+                        "0.42292, 0.43485, 0.46025, 0.51079, 0.61321, 0.84946, 1.4633", \
+                        "0.45334, 0.46531, 0.49074, 0.54117, 0.64359, 0.87985, 1.4937", \
+                        "0.53306, 0.54496, 0.57033, 0.62074, 0.72311, 0.95939, 1.5731", \
+                        "0.69011, 0.70208, 0.72742, 0.77783, 0.88016, 1.1164, 1.7302", \
+                        "0.95234, 0.96435, 0.98987, 1.0405, 1.1434, 1.3803, 1.9941");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039004, 0.053359, 0.090175, 0.18716, 0.44792, 1.1496, 3.0255", \
-                        "0.039029, 0.053354, 0.090287, 0.18697, 0.44794, 1.1496, 3.0255", \
-                        "0.039081, 0.053386, 0.090256, 0.18720, 0.44797, 1.1495, 3.0255", \
-                        "0.039373, 0.053478, 0.090356, 0.18715, 0.44793, 1.1496, 3.0256", \
-                        "0.042805, 0.056225, 0.091542, 0.18703, 0.44800, 1.1496, 3.0254", \
-                        "0.052587, 0.064463, 0.097145, 0.18950, 0.44852, 1.1496, 3.0253", \
-                        "0.074144, 0.083522, 0.10957, 0.19388, 0.44960, 1.1504, 3.0257");
+                    values ("0.046658, 0.061551, 0.10017, 0.20347, 0.48332, 1.2338, 3.2396", \
+                        "0.046789, 0.061536, 0.10016, 0.20355, 0.48315, 1.2337, 3.2397", \
+                        "0.046714, 0.061553, 0.10017, 0.20334, 0.48327, 1.2338, 3.2397", \
+                        "0.046986, 0.061623, 0.10019, 0.20337, 0.48323, 1.2339, 3.2397", \
+                        "0.049889, 0.064084, 0.10140, 0.20365, 0.48332, 1.2337, 3.2397", \
+                        "0.058268, 0.070859, 0.10567, 0.20588, 0.48367, 1.2339, 3.2395", \
+                        "0.075360, 0.085506, 0.11474, 0.20824, 0.48476, 1.2347, 3.2399");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047524, 0.055240, 0.072554, 0.11222, 0.21023, 0.48082, 1.2377", \
-                        "0.047531, 0.055285, 0.072643, 0.11225, 0.21027, 0.48096, 1.2377", \
-                        "0.047557, 0.055279, 0.072597, 0.11223, 0.21028, 0.48091, 1.2377", \
-                        "0.047592, 0.055214, 0.072678, 0.11228, 0.21032, 0.48091, 1.2375", \
-                        "0.047533, 0.055210, 0.072615, 0.11229, 0.21032, 0.48079, 1.2375", \
-                        "0.047560, 0.055209, 0.072710, 0.11230, 0.21029, 0.48096, 1.2377", \
-                        "0.047824, 0.055595, 0.073002, 0.11285, 0.21128, 0.48170, 1.2378");
+                    values ("0.052215, 0.059931, 0.078030, 0.12066, 0.22853, 0.52723, 1.3575", \
+                        "0.052276, 0.059866, 0.078038, 0.12067, 0.22861, 0.52726, 1.3575", \
+                        "0.052277, 0.059936, 0.078025, 0.12063, 0.22858, 0.52727, 1.3575", \
+                        "0.052283, 0.059928, 0.078031, 0.12061, 0.22865, 0.52735, 1.3572", \
+                        "0.052231, 0.059817, 0.078029, 0.12064, 0.22861, 0.52724, 1.3575", \
+                        "0.052197, 0.059790, 0.077923, 0.12070, 0.22865, 0.52764, 1.3574", \
+                        "0.052559, 0.060248, 0.078462, 0.12130, 0.22960, 0.52843, 1.3576");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046238;
-            rise_capacitance : 0.0046244;
-            fall_capacitance : 0.0046232;
+            capacitance : 0.0046673;
+            rise_capacitance : 0.0046673;
+            fall_capacitance : 0.0046673;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.089012;
+            max_capacitance : 0.081196;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069219, 0.080804, 0.10979, 0.18167, 0.36816, 0.86334, 2.1852", \
-                        "0.074689, 0.086214, 0.11522, 0.18720, 0.37374, 0.86894, 2.1909", \
-                        "0.087367, 0.098826, 0.12781, 0.20001, 0.38679, 0.88211, 2.2041", \
-                        "0.11380, 0.12516, 0.15404, 0.22632, 0.41339, 0.90905, 2.2311", \
-                        "0.15812, 0.17002, 0.19945, 0.27211, 0.45944, 0.95536, 2.2776", \
-                        "0.23327, 0.24640, 0.27720, 0.35047, 0.53846, 1.0347, 2.3572", \
-                        "0.37026, 0.38715, 0.42181, 0.49641, 0.68399, 1.1809, 2.5036");
+                    values ("0.078424, 0.090888, 0.12145, 0.19728, 0.39560, 0.92275, 2.3300", \
+                        "0.083872, 0.096309, 0.12693, 0.20285, 0.40117, 0.92838, 2.3356", \
+                        "0.096386, 0.10876, 0.13951, 0.21571, 0.41430, 0.94160, 2.3489", \
+                        "0.12244, 0.13474, 0.16540, 0.24186, 0.44091, 0.96845, 2.3758", \
+                        "0.16681, 0.17955, 0.21075, 0.28757, 0.48686, 1.0148, 2.4224", \
+                        "0.24266, 0.25626, 0.28836, 0.36546, 0.56555, 1.0938, 2.5017", \
+                        "0.37996, 0.39601, 0.43057, 0.50826, 0.70777, 1.2370, 2.6452");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.37324, 0.38553, 0.41121, 0.46082, 0.55874, 0.77984, 1.3503", \
-                        "0.37246, 0.38472, 0.41035, 0.45996, 0.55788, 0.77899, 1.3494", \
-                        "0.37981, 0.39203, 0.41762, 0.46719, 0.56509, 0.78617, 1.3567", \
-                        "0.40833, 0.42058, 0.44616, 0.49567, 0.59355, 0.81471, 1.3851", \
-                        "0.47574, 0.48796, 0.51352, 0.56302, 0.66089, 0.88206, 1.4525", \
-                        "0.58964, 0.60193, 0.62749, 0.67696, 0.77480, 0.99591, 1.5665", \
-                        "0.76631, 0.77863, 0.80432, 0.85402, 0.95243, 1.1747, 1.7460");
+                    values ("0.37462, 0.38662, 0.41211, 0.46265, 0.56507, 0.80135, 1.4151", \
+                        "0.37349, 0.38545, 0.41097, 0.46151, 0.56392, 0.80022, 1.4140", \
+                        "0.38028, 0.39219, 0.41763, 0.46814, 0.57053, 0.80678, 1.4206", \
+                        "0.40809, 0.41997, 0.44542, 0.49586, 0.59823, 0.83454, 1.4483", \
+                        "0.47326, 0.48512, 0.51053, 0.56092, 0.66326, 0.89955, 1.5135", \
+                        "0.58219, 0.59403, 0.61941, 0.66978, 0.77205, 1.0084, 1.6223", \
+                        "0.75037, 0.76230, 0.78784, 0.83854, 0.94147, 1.1791, 1.7938");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037724, 0.051990, 0.089052, 0.18645, 0.44768, 1.1494, 3.0252", \
-                        "0.037644, 0.051998, 0.089154, 0.18618, 0.44758, 1.1494, 3.0253", \
-                        "0.037692, 0.052026, 0.089020, 0.18617, 0.44753, 1.1494, 3.0252", \
-                        "0.038493, 0.052382, 0.089112, 0.18621, 0.44771, 1.1494, 3.0252", \
-                        "0.041625, 0.055330, 0.091307, 0.18703, 0.44771, 1.1495, 3.0254", \
-                        "0.049801, 0.062073, 0.095622, 0.18926, 0.44853, 1.1496, 3.0254", \
-                        "0.070582, 0.080226, 0.10737, 0.19306, 0.44958, 1.1507, 3.0257");
+                    values ("0.045397, 0.060254, 0.099138, 0.20316, 0.48311, 1.2337, 3.2397", \
+                        "0.045501, 0.060315, 0.099108, 0.20300, 0.48316, 1.2336, 3.2396", \
+                        "0.045474, 0.060279, 0.099117, 0.20315, 0.48315, 1.2338, 3.2396", \
+                        "0.046199, 0.060666, 0.099173, 0.20314, 0.48301, 1.2337, 3.2395", \
+                        "0.049275, 0.063509, 0.10132, 0.20391, 0.48321, 1.2336, 3.2394", \
+                        "0.056111, 0.069159, 0.10484, 0.20552, 0.48427, 1.2339, 3.2395", \
+                        "0.073572, 0.083782, 0.11353, 0.20800, 0.48470, 1.2347, 3.2395");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047540, 0.055252, 0.072568, 0.11220, 0.21026, 0.48095, 1.2372", \
-                        "0.047520, 0.055187, 0.072569, 0.11224, 0.21028, 0.48095, 1.2372", \
-                        "0.047515, 0.055171, 0.072542, 0.11223, 0.21032, 0.48089, 1.2374", \
-                        "0.047516, 0.055136, 0.072647, 0.11226, 0.21031, 0.48081, 1.2376", \
-                        "0.047522, 0.055171, 0.072664, 0.11226, 0.21025, 0.48082, 1.2375", \
-                        "0.047720, 0.055233, 0.072758, 0.11235, 0.21041, 0.48091, 1.2372", \
-                        "0.047841, 0.055567, 0.073065, 0.11297, 0.21142, 0.48273, 1.2382");
+                    values ("0.052280, 0.059849, 0.078060, 0.12066, 0.22864, 0.52757, 1.3575", \
+                        "0.052280, 0.059957, 0.078059, 0.12068, 0.22865, 0.52756, 1.3574", \
+                        "0.052264, 0.059954, 0.078020, 0.12064, 0.22864, 0.52729, 1.3574", \
+                        "0.052268, 0.059953, 0.078020, 0.12062, 0.22860, 0.52769, 1.3576", \
+                        "0.052228, 0.059841, 0.078052, 0.12067, 0.22857, 0.52726, 1.3569", \
+                        "0.052305, 0.059916, 0.078021, 0.12059, 0.22854, 0.52769, 1.3571", \
+                        "0.052682, 0.060428, 0.078559, 0.12148, 0.22997, 0.52958, 1.3585");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.020627, 0.021760, 0.024756, 0.032467, 0.052873, 0.10722, 0.25238", \
-                        "0.020535, 0.021682, 0.024663, 0.032390, 0.052803, 0.10718, 0.25230", \
-                        "0.020457, 0.021586, 0.024568, 0.032317, 0.052755, 0.10716, 0.25229", \
-                        "0.020604, 0.021726, 0.024692, 0.032463, 0.052953, 0.10736, 0.25253", \
-                        "0.021874, 0.022973, 0.025901, 0.033673, 0.054182, 0.10865, 0.25381", \
-                        "0.025474, 0.026540, 0.029426, 0.037153, 0.057649, 0.11217, 0.25738", \
-                        "0.034250, 0.035276, 0.038096, 0.045748, 0.066195, 0.12072, 0.26600");
+                    values ("0.018202, 0.019351, 0.022312, 0.030009, 0.050401, 0.10477, 0.24983", \
+                        "0.018096, 0.019244, 0.022212, 0.029920, 0.050315, 0.10469, 0.24974", \
+                        "0.018029, 0.019169, 0.022145, 0.029888, 0.050314, 0.10469, 0.24975", \
+                        "0.018249, 0.019378, 0.022350, 0.030122, 0.050591, 0.10500, 0.25007", \
+                        "0.019487, 0.020592, 0.023542, 0.031307, 0.051811, 0.10627, 0.25137", \
+                        "0.022861, 0.023943, 0.026846, 0.034577, 0.055080, 0.10959, 0.25474", \
+                        "0.030905, 0.031964, 0.034820, 0.042496, 0.062956, 0.11747, 0.26272");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.036003, 0.034990, 0.032280, 0.024877, 0.0047115, -0.049529, -0.19470", \
-                        "0.035059, 0.034043, 0.031327, 0.023924, 0.0037684, -0.050538, -0.19565", \
-                        "0.034103, 0.033087, 0.030362, 0.022953, 0.0027679, -0.051506, -0.19664", \
-                        "0.033398, 0.032386, 0.029654, 0.022229, 0.0020511, -0.052239, -0.19738", \
-                        "0.033306, 0.032284, 0.029545, 0.022127, 0.0019416, -0.052319, -0.19744", \
-                        "0.033851, 0.032834, 0.030095, 0.022671, 0.0024823, -0.051787, -0.19691", \
-                        "0.035530, 0.034502, 0.031766, 0.024333, 0.0041541, -0.050116, -0.19522");
+                    values ("0.033291, 0.032279, 0.029553, 0.022143, 0.0019627, -0.052326, -0.19745", \
+                        "0.032446, 0.031430, 0.028704, 0.021291, 0.0011085, -0.053181, -0.19831", \
+                        "0.031564, 0.030547, 0.027816, 0.020395, 0.00020373, -0.054083, -0.19920", \
+                        "0.030905, 0.029888, 0.027154, 0.019722, -0.00047618, -0.054760, -0.19988", \
+                        "0.030844, 0.029824, 0.027088, 0.019650, -0.00054768, -0.054818, -0.19994", \
+                        "0.031307, 0.030284, 0.027546, 0.020100, -0.00010267, -0.054376, -0.19949", \
+                        "0.032778, 0.031754, 0.029012, 0.021570, 0.0013640, -0.052908, -0.19801");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_125C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.069219, 0.080804, 0.10979, 0.18167, 0.36816, 0.86334, 2.1852", \
-                        "0.074689, 0.086214, 0.11522, 0.18720, 0.37374, 0.86894, 2.1909", \
-                        "0.087367, 0.098826, 0.12781, 0.20001, 0.38679, 0.88211, 2.2041", \
-                        "0.11380, 0.12516, 0.15404, 0.22632, 0.41339, 0.90905, 2.2311", \
-                        "0.15812, 0.17002, 0.19945, 0.27211, 0.45944, 0.95536, 2.2776", \
-                        "0.23327, 0.24640, 0.27720, 0.35047, 0.53846, 1.0347, 2.3572", \
-                        "0.37026, 0.38715, 0.42181, 0.49641, 0.68399, 1.1809, 2.5036");
+                    values ("0.078424, 0.090888, 0.12145, 0.19728, 0.39560, 0.92275, 2.3300", \
+                        "0.083872, 0.096309, 0.12693, 0.20285, 0.40117, 0.92838, 2.3356", \
+                        "0.096386, 0.10876, 0.13951, 0.21571, 0.41430, 0.94160, 2.3489", \
+                        "0.12244, 0.13474, 0.16540, 0.24186, 0.44091, 0.96845, 2.3758", \
+                        "0.16681, 0.17955, 0.21075, 0.28757, 0.48686, 1.0148, 2.4224", \
+                        "0.24266, 0.25626, 0.28836, 0.36546, 0.56555, 1.0938, 2.5017", \
+                        "0.37996, 0.39601, 0.43057, 0.50826, 0.70777, 1.2370, 2.6452");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.37324, 0.38553, 0.41121, 0.46082, 0.55874, 0.77984, 1.3503", \
-                        "0.37246, 0.38472, 0.41035, 0.45996, 0.55788, 0.77899, 1.3494", \
-                        "0.37981, 0.39203, 0.41762, 0.46719, 0.56509, 0.78617, 1.3567", \
-                        "0.40833, 0.42058, 0.44616, 0.49567, 0.59355, 0.81471, 1.3851", \
-                        "0.47574, 0.48796, 0.51352, 0.56302, 0.66089, 0.88206, 1.4525", \
-                        "0.58964, 0.60193, 0.62749, 0.67696, 0.77480, 0.99591, 1.5665", \
-                        "0.76631, 0.77863, 0.80432, 0.85402, 0.95243, 1.1747, 1.7460");
+                    values ("0.37462, 0.38662, 0.41211, 0.46265, 0.56507, 0.80135, 1.4151", \
+                        "0.37349, 0.38545, 0.41097, 0.46151, 0.56392, 0.80022, 1.4140", \
+                        "0.38028, 0.39219, 0.41763, 0.46814, 0.57053, 0.80678, 1.4206", \
+                        "0.40809, 0.41997, 0.44542, 0.49586, 0.59823, 0.83454, 1.4483", \
+                        "0.47326, 0.48512, 0.51053, 0.56092, 0.66326, 0.89955, 1.5135", \
+                        "0.58219, 0.59403, 0.61941, 0.66978, 0.77205, 1.0084, 1.6223", \
+                        "0.75037, 0.76230, 0.78784, 0.83854, 0.94147, 1.1791, 1.7938");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.037724, 0.051990, 0.089052, 0.18645, 0.44768, 1.1494, 3.0252", \
-                        "0.037644, 0.051998, 0.089154, 0.18618, 0.44758, 1.1494, 3.0253", \
-                        "0.037692, 0.052026, 0.089020, 0.18617, 0.44753, 1.1494, 3.0252", \
-                        "0.038493, 0.052382, 0.089112, 0.18621, 0.44771, 1.1494, 3.0252", \
-                        "0.041625, 0.055330, 0.091307, 0.18703, 0.44771, 1.1495, 3.0254", \
-                        "0.049801, 0.062073, 0.095622, 0.18926, 0.44853, 1.1496, 3.0254", \
-                        "0.070582, 0.080226, 0.10737, 0.19306, 0.44958, 1.1507, 3.0257");
+                    values ("0.045397, 0.060254, 0.099138, 0.20316, 0.48311, 1.2337, 3.2397", \
+                        "0.045501, 0.060315, 0.099108, 0.20300, 0.48316, 1.2336, 3.2396", \
+                        "0.045474, 0.060279, 0.099117, 0.20315, 0.48315, 1.2338, 3.2396", \
+                        "0.046199, 0.060666, 0.099173, 0.20314, 0.48301, 1.2337, 3.2395", \
+                        "0.049275, 0.063509, 0.10132, 0.20391, 0.48321, 1.2336, 3.2394", \
+                        "0.056111, 0.069159, 0.10484, 0.20552, 0.48427, 1.2339, 3.2395", \
+                        "0.073572, 0.083782, 0.11353, 0.20800, 0.48470, 1.2347, 3.2395");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.047540, 0.055252, 0.072568, 0.11220, 0.21026, 0.48095, 1.2372", \
-                        "0.047520, 0.055187, 0.072569, 0.11224, 0.21028, 0.48095, 1.2372", \
-                        "0.047515, 0.055171, 0.072542, 0.11223, 0.21032, 0.48089, 1.2374", \
-                        "0.047516, 0.055136, 0.072647, 0.11226, 0.21031, 0.48081, 1.2376", \
-                        "0.047522, 0.055171, 0.072664, 0.11226, 0.21025, 0.48082, 1.2375", \
-                        "0.047720, 0.055233, 0.072758, 0.11235, 0.21041, 0.48091, 1.2372", \
-                        "0.047841, 0.055567, 0.073065, 0.11297, 0.21142, 0.48273, 1.2382");
+                    values ("0.052280, 0.059849, 0.078060, 0.12066, 0.22864, 0.52757, 1.3575", \
+                        "0.052280, 0.059957, 0.078059, 0.12068, 0.22865, 0.52756, 1.3574", \
+                        "0.052264, 0.059954, 0.078020, 0.12064, 0.22864, 0.52729, 1.3574", \
+                        "0.052268, 0.059953, 0.078020, 0.12062, 0.22860, 0.52769, 1.3576", \
+                        "0.052228, 0.059841, 0.078052, 0.12067, 0.22857, 0.52726, 1.3569", \
+                        "0.052305, 0.059916, 0.078021, 0.12059, 0.22854, 0.52769, 1.3571", \
+                        "0.052682, 0.060428, 0.078559, 0.12148, 0.22997, 0.52958, 1.3585");
                 }
             }
         }

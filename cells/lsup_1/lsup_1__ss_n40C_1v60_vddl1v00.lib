@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0036210;
-            rise_capacitance : 0.0040417;
-            fall_capacitance : 0.0032003;
+            capacitance : 0.0037226;
+            rise_capacitance : 0.0040822;
+            fall_capacitance : 0.0033630;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.063385;
+            max_capacitance : 0.058091;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.53356, 0.56158, 0.61097, 0.71447, 0.98617, 1.7080, 3.6337", \
-                        "0.53997, 0.56827, 0.61742, 0.72092, 0.99272, 1.7145, 3.6400", \
-                        "0.55634, 0.58423, 0.63366, 0.73712, 1.0089, 1.7308, 3.6564", \
-                        "0.59949, 0.62706, 0.67643, 0.77997, 1.0518, 1.7736, 3.6992", \
-                        "0.70573, 0.73370, 0.78280, 0.88635, 1.1581, 1.8798, 3.8057", \
-                        "0.96559, 0.99243, 1.0413, 1.1448, 1.4163, 2.1384, 4.0645", \
-                        "1.6239, 1.6511, 1.6997, 1.8026, 2.0737, 2.7958, 4.7227");
+                    values ("0.46474, 0.48767, 0.53456, 0.64443, 0.93398, 1.7023, 3.7507", \
+                        "0.47144, 0.49429, 0.54105, 0.65099, 0.94059, 1.7088, 3.7573", \
+                        "0.48914, 0.51173, 0.55838, 0.66829, 0.95796, 1.7262, 3.7747", \
+                        "0.53365, 0.55645, 0.60291, 0.71278, 1.0023, 1.7707, 3.8193", \
+                        "0.64200, 0.66481, 0.71112, 0.82093, 1.1103, 1.8788, 3.9275", \
+                        "0.90036, 0.92285, 0.96898, 1.0784, 1.3677, 2.1362, 4.1853", \
+                        "1.5353, 1.5574, 1.6035, 1.7126, 2.0012, 2.7697, 4.8193");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("21.840, 21.849, 21.874, 21.916, 21.997, 22.185, 22.639", \
-                        "21.803, 21.815, 21.836, 21.882, 21.964, 22.149, 22.604", \
-                        "21.737, 21.747, 21.771, 21.813, 21.898, 22.084, 22.538", \
-                        "21.644, 21.656, 21.679, 21.722, 21.803, 21.991, 22.444", \
-                        "21.583, 21.594, 21.614, 21.660, 21.744, 21.929, 22.384", \
-                        "21.688, 21.700, 21.724, 21.764, 21.856, 22.035, 22.490", \
-                        "22.180, 22.189, 22.214, 22.281, 22.360, 22.531, 22.980");
+                    values ("19.058, 19.068, 19.092, 19.134, 19.223, 19.423, 19.923", \
+                        "19.024, 19.035, 19.057, 19.102, 19.189, 19.390, 19.891", \
+                        "18.965, 18.976, 19.000, 19.043, 19.130, 19.332, 19.833", \
+                        "18.891, 18.901, 18.926, 18.970, 19.057, 19.258, 19.760", \
+                        "18.856, 18.867, 18.889, 18.932, 19.026, 19.221, 19.723", \
+                        "18.984, 18.993, 19.018, 19.062, 19.156, 19.350, 19.853", \
+                        "19.518, 19.528, 19.552, 19.595, 19.677, 19.863, 20.367");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13083, 0.13284, 0.15255, 0.26366, 0.62460, 1.6036, 4.2224", \
-                        "0.13048, 0.13257, 0.15245, 0.26381, 0.62460, 1.6036, 4.2224", \
-                        "0.12999, 0.13237, 0.15202, 0.26361, 0.62469, 1.6035, 4.2223", \
-                        "0.12932, 0.13195, 0.15199, 0.26377, 0.62470, 1.6037, 4.2224", \
-                        "0.12809, 0.13101, 0.15152, 0.26370, 0.62472, 1.6036, 4.2223", \
-                        "0.12493, 0.12854, 0.15029, 0.26352, 0.62478, 1.6037, 4.2223", \
-                        "0.12460, 0.12838, 0.15061, 0.26364, 0.62489, 1.6038, 4.2224");
+                    values ("0.10581, 0.11515, 0.15032, 0.28157, 0.66891, 1.7101, 4.4925", \
+                        "0.10533, 0.11486, 0.15000, 0.28159, 0.66897, 1.7100, 4.4926", \
+                        "0.10463, 0.11434, 0.14989, 0.28166, 0.66890, 1.7100, 4.4926", \
+                        "0.10419, 0.11384, 0.14984, 0.28162, 0.66891, 1.7101, 4.4926", \
+                        "0.10364, 0.11359, 0.14935, 0.28161, 0.66892, 1.7101, 4.4926", \
+                        "0.10193, 0.11208, 0.14874, 0.28149, 0.66906, 1.7101, 4.4926", \
+                        "0.10094, 0.11152, 0.14880, 0.28146, 0.66905, 1.7102, 4.4927");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045090, 0.051724, 0.066086, 0.097565, 0.17273, 0.37889, 0.96367", \
-                        "0.045153, 0.051733, 0.066128, 0.097592, 0.17276, 0.37891, 0.96357", \
-                        "0.045051, 0.051738, 0.066116, 0.097604, 0.17270, 0.37889, 0.96367", \
-                        "0.045141, 0.051750, 0.066147, 0.097588, 0.17278, 0.37890, 0.96366", \
-                        "0.045119, 0.051760, 0.066147, 0.097645, 0.17279, 0.37890, 0.96364", \
-                        "0.045164, 0.051771, 0.066118, 0.097630, 0.17279, 0.37892, 0.96366", \
-                        "0.045213, 0.051782, 0.066132, 0.097684, 0.17281, 0.37891, 0.96365");
+                    values ("0.049643, 0.056166, 0.070866, 0.10501, 0.18938, 0.42278, 1.0783", \
+                        "0.049741, 0.056000, 0.070867, 0.10497, 0.18938, 0.42277, 1.0784", \
+                        "0.049598, 0.056114, 0.070764, 0.10498, 0.18938, 0.42276, 1.0784", \
+                        "0.049632, 0.056122, 0.070775, 0.10500, 0.18938, 0.42281, 1.0783", \
+                        "0.049544, 0.056115, 0.070869, 0.10502, 0.18940, 0.42281, 1.0782", \
+                        "0.049562, 0.055924, 0.070885, 0.10504, 0.18941, 0.42284, 1.0782", \
+                        "0.049675, 0.056163, 0.070882, 0.10505, 0.18941, 0.42280, 1.0783");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043150, 0.044072, 0.046784, 0.054406, 0.074858, 0.12932, 0.27425", \
-                        "0.042969, 0.043896, 0.046616, 0.054212, 0.074654, 0.12914, 0.27402", \
-                        "0.042647, 0.043559, 0.046293, 0.053896, 0.074356, 0.12883, 0.27377", \
-                        "0.042351, 0.043274, 0.046003, 0.053623, 0.074087, 0.12854, 0.27347", \
-                        "0.042343, 0.043266, 0.046022, 0.053641, 0.074096, 0.12855, 0.27352", \
-                        "0.043522, 0.044440, 0.047196, 0.054815, 0.075245, 0.12976, 0.27475", \
-                        "0.051276, 0.052221, 0.054961, 0.062536, 0.082924, 0.13741, 0.28251");
+                    values ("0.032984, 0.034034, 0.036892, 0.044595, 0.065100, 0.11956, 0.26416", \
+                        "0.032749, 0.033794, 0.036652, 0.044357, 0.064872, 0.11932, 0.26393", \
+                        "0.032455, 0.033497, 0.036361, 0.044065, 0.064582, 0.11904, 0.26365", \
+                        "0.032279, 0.033322, 0.036183, 0.043885, 0.064399, 0.11886, 0.26348", \
+                        "0.032456, 0.033505, 0.036359, 0.044062, 0.064551, 0.11903, 0.26368", \
+                        "0.033622, 0.034672, 0.037533, 0.045204, 0.065689, 0.12019, 0.26488", \
+                        "0.039466, 0.040521, 0.043378, 0.051027, 0.071454, 0.12593, 0.27071");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.33618, 0.33504, 0.33240, 0.32483, 0.30449, 0.25075, 0.10544", \
-                        "0.33401, 0.33300, 0.33014, 0.32278, 0.30254, 0.24858, 0.10331", \
-                        "0.32986, 0.32873, 0.32618, 0.31857, 0.29848, 0.24456, 0.099344", \
-                        "0.32341, 0.32236, 0.31962, 0.31213, 0.29179, 0.23804, 0.092740", \
-                        "0.31565, 0.31461, 0.31170, 0.30441, 0.28420, 0.23027, 0.084987", \
-                        "0.30878, 0.30782, 0.30502, 0.29739, 0.27755, 0.22336, 0.078116", \
-                        "0.30333, 0.30218, 0.29951, 0.29268, 0.27242, 0.21800, 0.072586");
+                    values ("0.25993, 0.25890, 0.25619, 0.24859, 0.22843, 0.17439, 0.029058", \
+                        "0.25807, 0.25707, 0.25425, 0.24681, 0.22660, 0.17255, 0.027301", \
+                        "0.25458, 0.25355, 0.25091, 0.24335, 0.22311, 0.16918, 0.023889", \
+                        "0.24933, 0.24827, 0.24562, 0.23814, 0.21790, 0.16392, 0.018661", \
+                        "0.24318, 0.24217, 0.23936, 0.23186, 0.21185, 0.15765, 0.012414", \
+                        "0.23762, 0.23651, 0.23386, 0.22632, 0.20637, 0.15205, 0.0068468", \
+                        "0.23368, 0.23265, 0.22991, 0.22244, 0.20216, 0.14767, 0.0024111");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.53356, 0.56158, 0.61097, 0.71447, 0.98617, 1.7080, 3.6337", \
-                        "0.53997, 0.56827, 0.61742, 0.72092, 0.99272, 1.7145, 3.6400", \
-                        "0.55634, 0.58423, 0.63366, 0.73712, 1.0089, 1.7308, 3.6564", \
-                        "0.59949, 0.62706, 0.67643, 0.77997, 1.0518, 1.7736, 3.6992", \
-                        "0.70573, 0.73370, 0.78280, 0.88635, 1.1581, 1.8798, 3.8057", \
-                        "0.96559, 0.99243, 1.0413, 1.1448, 1.4163, 2.1384, 4.0645", \
-                        "1.6239, 1.6511, 1.6997, 1.8026, 2.0737, 2.7958, 4.7227");
+                    values ("0.46474, 0.48767, 0.53456, 0.64443, 0.93398, 1.7023, 3.7507", \
+                        "0.47144, 0.49429, 0.54105, 0.65099, 0.94059, 1.7088, 3.7573", \
+                        "0.48914, 0.51173, 0.55838, 0.66829, 0.95796, 1.7262, 3.7747", \
+                        "0.53365, 0.55645, 0.60291, 0.71278, 1.0023, 1.7707, 3.8193", \
+                        "0.64200, 0.66481, 0.71112, 0.82093, 1.1103, 1.8788, 3.9275", \
+                        "0.90036, 0.92285, 0.96898, 1.0784, 1.3677, 2.1362, 4.1853", \
+                        "1.5353, 1.5574, 1.6035, 1.7126, 2.0012, 2.7697, 4.8193");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("21.840, 21.849, 21.874, 21.916, 21.997, 22.185, 22.639", \
-                        "21.803, 21.815, 21.836, 21.882, 21.964, 22.149, 22.604", \
-                        "21.737, 21.747, 21.771, 21.813, 21.898, 22.084, 22.538", \
-                        "21.644, 21.656, 21.679, 21.722, 21.803, 21.991, 22.444", \
-                        "21.583, 21.594, 21.614, 21.660, 21.744, 21.929, 22.384", \
-                        "21.688, 21.700, 21.724, 21.764, 21.856, 22.035, 22.490", \
-                        "22.180, 22.189, 22.214, 22.281, 22.360, 22.531, 22.980");
+                    values ("19.058, 19.068, 19.092, 19.134, 19.223, 19.423, 19.923", \
+                        "19.024, 19.035, 19.057, 19.102, 19.189, 19.390, 19.891", \
+                        "18.965, 18.976, 19.000, 19.043, 19.130, 19.332, 19.833", \
+                        "18.891, 18.901, 18.926, 18.970, 19.057, 19.258, 19.760", \
+                        "18.856, 18.867, 18.889, 18.932, 19.026, 19.221, 19.723", \
+                        "18.984, 18.993, 19.018, 19.062, 19.156, 19.350, 19.853", \
+                        "19.518, 19.528, 19.552, 19.595, 19.677, 19.863, 20.367");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.13083, 0.13284, 0.15255, 0.26366, 0.62460, 1.6036, 4.2224", \
-                        "0.13048, 0.13257, 0.15245, 0.26381, 0.62460, 1.6036, 4.2224", \
-                        "0.12999, 0.13237, 0.15202, 0.26361, 0.62469, 1.6035, 4.2223", \
-                        "0.12932, 0.13195, 0.15199, 0.26377, 0.62470, 1.6037, 4.2224", \
-                        "0.12809, 0.13101, 0.15152, 0.26370, 0.62472, 1.6036, 4.2223", \
-                        "0.12493, 0.12854, 0.15029, 0.26352, 0.62478, 1.6037, 4.2223", \
-                        "0.12460, 0.12838, 0.15061, 0.26364, 0.62489, 1.6038, 4.2224");
+                    values ("0.10581, 0.11515, 0.15032, 0.28157, 0.66891, 1.7101, 4.4925", \
+                        "0.10533, 0.11486, 0.15000, 0.28159, 0.66897, 1.7100, 4.4926", \
+                        "0.10463, 0.11434, 0.14989, 0.28166, 0.66890, 1.7100, 4.4926", \
+                        "0.10419, 0.11384, 0.14984, 0.28162, 0.66891, 1.7101, 4.4926", \
+                        "0.10364, 0.11359, 0.14935, 0.28161, 0.66892, 1.7101, 4.4926", \
+                        "0.10193, 0.11208, 0.14874, 0.28149, 0.66906, 1.7101, 4.4926", \
+                        "0.10094, 0.11152, 0.14880, 0.28146, 0.66905, 1.7102, 4.4927");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045090, 0.051724, 0.066086, 0.097565, 0.17273, 0.37889, 0.96367", \
-                        "0.045153, 0.051733, 0.066128, 0.097592, 0.17276, 0.37891, 0.96357", \
-                        "0.045051, 0.051738, 0.066116, 0.097604, 0.17270, 0.37889, 0.96367", \
-                        "0.045141, 0.051750, 0.066147, 0.097588, 0.17278, 0.37890, 0.96366", \
-                        "0.045119, 0.051760, 0.066147, 0.097645, 0.17279, 0.37890, 0.96364", \
-                        "0.045164, 0.051771, 0.066118, 0.097630, 0.17279, 0.37892, 0.96366", \
-                        "0.045213, 0.051782, 0.066132, 0.097684, 0.17281, 0.37891, 0.96365");
+                    values ("0.049643, 0.056166, 0.070866, 0.10501, 0.18938, 0.42278, 1.0783", \
+                        "0.049741, 0.056000, 0.070867, 0.10497, 0.18938, 0.42277, 1.0784", \
+                        "0.049598, 0.056114, 0.070764, 0.10498, 0.18938, 0.42276, 1.0784", \
+                        "0.049632, 0.056122, 0.070775, 0.10500, 0.18938, 0.42281, 1.0783", \
+                        "0.049544, 0.056115, 0.070869, 0.10502, 0.18940, 0.42281, 1.0782", \
+                        "0.049562, 0.055924, 0.070885, 0.10504, 0.18941, 0.42284, 1.0782", \
+                        "0.049675, 0.056163, 0.070882, 0.10505, 0.18941, 0.42280, 1.0783");
                 }
             }
         }

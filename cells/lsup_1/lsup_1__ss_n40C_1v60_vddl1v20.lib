@@ -52,7 +52,7 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v20") {
     }
     cell ("gatelabs__lsup_1") {
         area : 45.043;
-        cell_leakage_power : 0.012865;
+        cell_leakage_power : 0.012866;
         leakage_power () {
             value : 0.013097;
             when : "!A";
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0041853;
-            rise_capacitance : 0.0041929;
-            fall_capacitance : 0.0041777;
+            capacitance : 0.0042335;
+            rise_capacitance : 0.0042334;
+            fall_capacitance : 0.0042337;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.063436;
+            max_capacitance : 0.058122;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12075, 0.13752, 0.17922, 0.28316, 0.55499, 1.2764, 3.2016", \
-                        "0.12826, 0.14505, 0.18671, 0.29067, 0.56252, 1.2840, 3.2091", \
-                        "0.14600, 0.16273, 0.20430, 0.30822, 0.58014, 1.3017, 3.2269", \
-                        "0.18802, 0.20459, 0.24589, 0.34965, 0.62173, 1.3436, 3.2689", \
-                        "0.28922, 0.30563, 0.34662, 0.45016, 0.72240, 1.4447, 3.3704", \
-                        "0.51953, 0.53607, 0.57687, 0.68009, 0.95216, 1.6746, 3.6008", \
-                        "1.0238, 1.0415, 1.0831, 1.1863, 1.4581, 2.1804, 4.1070");
+                    values ("0.13488, 0.15247, 0.19574, 0.30569, 0.59438, 1.3617, 3.4098", \
+                        "0.14265, 0.16018, 0.20350, 0.31351, 0.60225, 1.3696, 3.4176", \
+                        "0.16054, 0.17803, 0.22123, 0.33128, 0.62024, 1.3877, 3.4357", \
+                        "0.20244, 0.21974, 0.26270, 0.37265, 0.66194, 1.4297, 3.4779", \
+                        "0.30295, 0.32010, 0.36282, 0.47261, 0.76210, 1.5304, 3.5789", \
+                        "0.53254, 0.54966, 0.59214, 0.70159, 0.99098, 1.7596, 3.8086", \
+                        "1.0240, 1.0418, 1.0847, 1.1939, 1.4831, 2.2517, 4.3012");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.1886, 1.1999, 1.2228, 1.2660, 1.3485, 1.5284, 1.9860", \
-                        "1.1896, 1.2008, 1.2238, 1.2669, 1.3494, 1.5292, 1.9869", \
-                        "1.1989, 1.2102, 1.2331, 1.2763, 1.3588, 1.5386, 1.9963", \
-                        "1.2363, 1.2474, 1.2703, 1.3136, 1.3962, 1.5760, 2.0334", \
-                        "1.3425, 1.3537, 1.3766, 1.4196, 1.5018, 1.6815, 2.1391", \
-                        "1.6026, 1.6138, 1.6367, 1.6797, 1.7619, 1.9413, 2.3984", \
-                        "2.2135, 2.2247, 2.2476, 2.2907, 2.3729, 2.5525, 3.0093");
+                    values ("1.1071, 1.1180, 1.1407, 1.1849, 1.2721, 1.4681, 1.9721", \
+                        "1.1086, 1.1195, 1.1422, 1.1864, 1.2735, 1.4697, 1.9738", \
+                        "1.1190, 1.1298, 1.1526, 1.1968, 1.2841, 1.4801, 1.9842", \
+                        "1.1572, 1.1681, 1.1907, 1.2348, 1.3223, 1.5183, 2.0224", \
+                        "1.2638, 1.2746, 1.2973, 1.3412, 1.4282, 1.6237, 2.1279", \
+                        "1.5238, 1.5347, 1.5573, 1.6013, 1.6884, 1.8838, 2.3877", \
+                        "2.1343, 2.1451, 2.1678, 2.2118, 2.2989, 2.4947, 2.9980");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053071, 0.072321, 0.12204, 0.25690, 0.62273, 1.6027, 4.2213", \
-                        "0.053056, 0.072269, 0.12206, 0.25698, 0.62269, 1.6026, 4.2215", \
-                        "0.053015, 0.072298, 0.12197, 0.25701, 0.62278, 1.6027, 4.2213", \
-                        "0.053019, 0.072206, 0.12198, 0.25701, 0.62269, 1.6027, 4.2214", \
-                        "0.052992, 0.072100, 0.12193, 0.25693, 0.62282, 1.6027, 4.2213", \
-                        "0.055761, 0.073889, 0.12247, 0.25702, 0.62286, 1.6027, 4.2215", \
-                        "0.064964, 0.080776, 0.12607, 0.25811, 0.62296, 1.6027, 4.2216");
+                    values ("0.062091, 0.081585, 0.13414, 0.27845, 0.66782, 1.7093, 4.4918", \
+                        "0.061952, 0.081632, 0.13421, 0.27839, 0.66779, 1.7092, 4.4918", \
+                        "0.062023, 0.081519, 0.13417, 0.27846, 0.66788, 1.7092, 4.4917", \
+                        "0.062023, 0.081509, 0.13421, 0.27844, 0.66784, 1.7092, 4.4918", \
+                        "0.061872, 0.081464, 0.13421, 0.27844, 0.66779, 1.7093, 4.4918", \
+                        "0.063779, 0.082644, 0.13460, 0.27853, 0.66800, 1.7092, 4.4919", \
+                        "0.070091, 0.087461, 0.13712, 0.27929, 0.66838, 1.7094, 4.4919");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044543, 0.051240, 0.065522, 0.096999, 0.17232, 0.37878, 0.96360", \
-                        "0.044496, 0.051207, 0.065510, 0.096999, 0.17228, 0.37876, 0.96361", \
-                        "0.044542, 0.051016, 0.065567, 0.096951, 0.17235, 0.37877, 0.96357", \
-                        "0.044523, 0.051156, 0.065468, 0.097026, 0.17239, 0.37875, 0.96364", \
-                        "0.044680, 0.051304, 0.065528, 0.097019, 0.17236, 0.37878, 0.96362", \
-                        "0.044523, 0.051292, 0.065499, 0.097004, 0.17237, 0.37876, 0.96369", \
-                        "0.044688, 0.051254, 0.065468, 0.096986, 0.17239, 0.37876, 0.96362");
+                    values ("0.049476, 0.055978, 0.070609, 0.10473, 0.18922, 0.42275, 1.0783", \
+                        "0.049660, 0.056027, 0.070698, 0.10474, 0.18923, 0.42276, 1.0783", \
+                        "0.049510, 0.055985, 0.070692, 0.10475, 0.18921, 0.42268, 1.0784", \
+                        "0.049463, 0.055810, 0.070577, 0.10476, 0.18924, 0.42277, 1.0784", \
+                        "0.049669, 0.055991, 0.070624, 0.10479, 0.18920, 0.42277, 1.0782", \
+                        "0.049589, 0.055745, 0.070695, 0.10473, 0.18928, 0.42267, 1.0782", \
+                        "0.049642, 0.055778, 0.070700, 0.10472, 0.18923, 0.42276, 1.0783");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.021391, 0.022519, 0.025488, 0.033244, 0.053696, 0.10810, 0.25306", \
-                        "0.021341, 0.022456, 0.025424, 0.033179, 0.053636, 0.10803, 0.25300", \
-                        "0.021285, 0.022400, 0.025359, 0.033120, 0.053577, 0.10799, 0.25296", \
-                        "0.021386, 0.022490, 0.025431, 0.033169, 0.053651, 0.10809, 0.25306", \
-                        "0.022540, 0.023635, 0.026559, 0.034287, 0.054784, 0.10925, 0.25426", \
-                        "0.026769, 0.027847, 0.030749, 0.038451, 0.058935, 0.11344, 0.25850", \
-                        "0.037159, 0.038222, 0.041082, 0.048766, 0.069215, 0.12371, 0.26886");
+                    values ("0.018743, 0.019872, 0.022836, 0.030570, 0.050998, 0.10538, 0.25006", \
+                        "0.018664, 0.019789, 0.022759, 0.030496, 0.050932, 0.10531, 0.24999", \
+                        "0.018601, 0.019725, 0.022686, 0.030428, 0.050878, 0.10526, 0.24995", \
+                        "0.018728, 0.019838, 0.022779, 0.030517, 0.050995, 0.10541, 0.25011", \
+                        "0.019797, 0.020901, 0.023826, 0.031548, 0.052044, 0.10650, 0.25124", \
+                        "0.023505, 0.024595, 0.027499, 0.035206, 0.055690, 0.11018, 0.25499", \
+                        "0.031916, 0.032996, 0.035877, 0.043553, 0.064015, 0.11851, 0.26343");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038130, 0.037126, 0.034390, 0.026942, 0.0067421, -0.047543, -0.19267", \
-                        "0.037575, 0.036578, 0.033839, 0.026390, 0.0061929, -0.048092, -0.19322", \
-                        "0.036805, 0.035802, 0.033053, 0.025604, 0.0054192, -0.048884, -0.19402", \
-                        "0.036034, 0.035029, 0.032293, 0.024836, 0.0046301, -0.049667, -0.19478", \
-                        "0.035459, 0.034446, 0.031713, 0.024253, 0.0040441, -0.050256, -0.19540", \
-                        "0.035020, 0.034007, 0.031269, 0.023813, 0.0035957, -0.050689, -0.19584", \
-                        "0.034677, 0.033660, 0.030927, 0.023466, 0.0032364, -0.051057, -0.19618");
+                    values ("0.033324, 0.032316, 0.029579, 0.022119, 0.0019135, -0.052370, -0.19753", \
+                        "0.032853, 0.031843, 0.029103, 0.021652, 0.0014312, -0.052840, -0.19799", \
+                        "0.032194, 0.031186, 0.028450, 0.020985, 0.00077843, -0.053515, -0.19865", \
+                        "0.031525, 0.030513, 0.027764, 0.020301, 0.000078780, -0.054203, -0.19935", \
+                        "0.030998, 0.029984, 0.027241, 0.019768, -0.00044872, -0.054754, -0.19990", \
+                        "0.030604, 0.029592, 0.026846, 0.019386, -0.00085835, -0.055145, -0.20030", \
+                        "0.030301, 0.029288, 0.026541, 0.019064, -0.0011611, -0.055457, -0.20060");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.12075, 0.13752, 0.17922, 0.28316, 0.55499, 1.2764, 3.2016", \
-                        "0.12826, 0.14505, 0.18671, 0.29067, 0.56252, 1.2840, 3.2091", \
-                        "0.14600, 0.16273, 0.20430, 0.30822, 0.58014, 1.3017, 3.2269", \
-                        "0.18802, 0.20459, 0.24589, 0.34965, 0.62173, 1.3436, 3.2689", \
-                        "0.28922, 0.30563, 0.34662, 0.45016, 0.72240, 1.4447, 3.3704", \
-                        "0.51953, 0.53607, 0.57687, 0.68009, 0.95216, 1.6746, 3.6008", \
-                        "1.0238, 1.0415, 1.0831, 1.1863, 1.4581, 2.1804, 4.1070");
+                    values ("0.13488, 0.15247, 0.19574, 0.30569, 0.59438, 1.3617, 3.4098", \
+                        "0.14265, 0.16018, 0.20350, 0.31351, 0.60225, 1.3696, 3.4176", \
+                        "0.16054, 0.17803, 0.22123, 0.33128, 0.62024, 1.3877, 3.4357", \
+                        "0.20244, 0.21974, 0.26270, 0.37265, 0.66194, 1.4297, 3.4779", \
+                        "0.30295, 0.32010, 0.36282, 0.47261, 0.76210, 1.5304, 3.5789", \
+                        "0.53254, 0.54966, 0.59214, 0.70159, 0.99098, 1.7596, 3.8086", \
+                        "1.0240, 1.0418, 1.0847, 1.1939, 1.4831, 2.2517, 4.3012");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.1886, 1.1999, 1.2228, 1.2660, 1.3485, 1.5284, 1.9860", \
-                        "1.1896, 1.2008, 1.2238, 1.2669, 1.3494, 1.5292, 1.9869", \
-                        "1.1989, 1.2102, 1.2331, 1.2763, 1.3588, 1.5386, 1.9963", \
-                        "1.2363, 1.2474, 1.2703, 1.3136, 1.3962, 1.5760, 2.0334", \
-                        "1.3425, 1.3537, 1.3766, 1.4196, 1.5018, 1.6815, 2.1391", \
-                        "1.6026, 1.6138, 1.6367, 1.6797, 1.7619, 1.9413, 2.3984", \
-                        "2.2135, 2.2247, 2.2476, 2.2907, 2.3729, 2.5525, 3.0093");
+                    values ("1.1071, 1.1180, 1.1407, 1.1849, 1.2721, 1.4681, 1.9721", \
+                        "1.1086, 1.1195, 1.1422, 1.1864, 1.2735, 1.4697, 1.9738", \
+                        "1.1190, 1.1298, 1.1526, 1.1968, 1.2841, 1.4801, 1.9842", \
+                        "1.1572, 1.1681, 1.1907, 1.2348, 1.3223, 1.5183, 2.0224", \
+                        "1.2638, 1.2746, 1.2973, 1.3412, 1.4282, 1.6237, 2.1279", \
+                        "1.5238, 1.5347, 1.5573, 1.6013, 1.6884, 1.8838, 2.3877", \
+                        "2.1343, 2.1451, 2.1678, 2.2118, 2.2989, 2.4947, 2.9980");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.053071, 0.072321, 0.12204, 0.25690, 0.62273, 1.6027, 4.2213", \
-                        "0.053056, 0.072269, 0.12206, 0.25698, 0.62269, 1.6026, 4.2215", \
-                        "0.053015, 0.072298, 0.12197, 0.25701, 0.62278, 1.6027, 4.2213", \
-                        "0.053019, 0.072206, 0.12198, 0.25701, 0.62269, 1.6027, 4.2214", \
-                        "0.052992, 0.072100, 0.12193, 0.25693, 0.62282, 1.6027, 4.2213", \
-                        "0.055761, 0.073889, 0.12247, 0.25702, 0.62286, 1.6027, 4.2215", \
-                        "0.064964, 0.080776, 0.12607, 0.25811, 0.62296, 1.6027, 4.2216");
+                    values ("0.062091, 0.081585, 0.13414, 0.27845, 0.66782, 1.7093, 4.4918", \
+                        "0.061952, 0.081632, 0.13421, 0.27839, 0.66779, 1.7092, 4.4918", \
+                        "0.062023, 0.081519, 0.13417, 0.27846, 0.66788, 1.7092, 4.4917", \
+                        "0.062023, 0.081509, 0.13421, 0.27844, 0.66784, 1.7092, 4.4918", \
+                        "0.061872, 0.081464, 0.13421, 0.27844, 0.66779, 1.7093, 4.4918", \
+                        "0.063779, 0.082644, 0.13460, 0.27853, 0.66800, 1.7092, 4.4919", \
+                        "0.070091, 0.087461, 0.13712, 0.27929, 0.66838, 1.7094, 4.4919");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044543, 0.051240, 0.065522, 0.096999, 0.17232, 0.37878, 0.96360", \
-                        "0.044496, 0.051207, 0.065510, 0.096999, 0.17228, 0.37876, 0.96361", \
-                        "0.044542, 0.051016, 0.065567, 0.096951, 0.17235, 0.37877, 0.96357", \
-                        "0.044523, 0.051156, 0.065468, 0.097026, 0.17239, 0.37875, 0.96364", \
-                        "0.044680, 0.051304, 0.065528, 0.097019, 0.17236, 0.37878, 0.96362", \
-                        "0.044523, 0.051292, 0.065499, 0.097004, 0.17237, 0.37876, 0.96369", \
-                        "0.044688, 0.051254, 0.065468, 0.096986, 0.17239, 0.37876, 0.96362");
+                    values ("0.049476, 0.055978, 0.070609, 0.10473, 0.18922, 0.42275, 1.0783", \
+                        "0.049660, 0.056027, 0.070698, 0.10474, 0.18923, 0.42276, 1.0783", \
+                        "0.049510, 0.055985, 0.070692, 0.10475, 0.18921, 0.42268, 1.0784", \
+                        "0.049463, 0.055810, 0.070577, 0.10476, 0.18924, 0.42277, 1.0784", \
+                        "0.049669, 0.055991, 0.070624, 0.10479, 0.18920, 0.42277, 1.0782", \
+                        "0.049589, 0.055745, 0.070695, 0.10473, 0.18928, 0.42267, 1.0782", \
+                        "0.049642, 0.055778, 0.070700, 0.10472, 0.18923, 0.42276, 1.0783");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0043230;
-            rise_capacitance : 0.0043289;
-            fall_capacitance : 0.0043170;
+            capacitance : 0.0043669;
+            rise_capacitance : 0.0043669;
+            fall_capacitance : 0.0043669;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.063434;
+            max_capacitance : 0.058123;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.089612, 0.10589, 0.14674, 0.24994, 0.52107, 1.2422, 3.1673", \
-                        "0.096365, 0.11259, 0.15337, 0.25661, 0.52786, 1.2490, 3.1741", \
-                        "0.11200, 0.12812, 0.16869, 0.27207, 0.54363, 1.2650, 3.1901", \
-                        "0.14900, 0.16497, 0.20533, 0.30873, 0.58066, 1.3024, 3.2277", \
-                        "0.22664, 0.24259, 0.28280, 0.38603, 0.65803, 1.3802, 3.3059", \
-                        "0.38231, 0.39874, 0.43945, 0.54277, 0.81469, 1.5372, 3.4632", \
-                        "0.71487, 0.73224, 0.77369, 0.87687, 1.1489, 1.8714, 3.7979");
+                    values ("0.10293, 0.12014, 0.16285, 0.27213, 0.56038, 1.3275, 3.3754", \
+                        "0.10972, 0.12689, 0.16965, 0.27909, 0.56734, 1.3344, 3.3824", \
+                        "0.12522, 0.14223, 0.18492, 0.29468, 0.58330, 1.3506, 3.3985", \
+                        "0.16191, 0.17885, 0.22139, 0.33127, 0.62043, 1.3881, 3.4362", \
+                        "0.24020, 0.25702, 0.29934, 0.40908, 0.69850, 1.4667, 3.5152", \
+                        "0.39683, 0.41390, 0.45647, 0.56628, 0.85560, 1.6241, 3.6730", \
+                        "0.72276, 0.74033, 0.78315, 0.89253, 1.1821, 1.9508, 4.0002");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.55137, 0.56265, 0.58561, 0.62875, 0.71115, 0.89108, 1.3485", \
-                        "0.55263, 0.56389, 0.58687, 0.62997, 0.71241, 0.89230, 1.3499", \
-                        "0.56459, 0.57577, 0.59878, 0.64186, 0.72428, 0.90417, 1.3617", \
-                        "0.60436, 0.61564, 0.63853, 0.68163, 0.76401, 0.94391, 1.4015", \
-                        "0.70662, 0.71772, 0.74067, 0.78368, 0.86594, 1.0459, 1.5034", \
-                        "0.94959, 0.96081, 0.98373, 1.0267, 1.1090, 1.2888, 1.7461", \
-                        "1.5079, 1.5191, 1.5420, 1.5850, 1.6673, 1.8471, 2.3045");
+                    values ("0.54157, 0.55240, 0.57519, 0.61930, 0.70652, 0.90246, 1.4065", \
+                        "0.54289, 0.55378, 0.57653, 0.62066, 0.70786, 0.90376, 1.4079", \
+                        "0.55455, 0.56539, 0.58812, 0.63224, 0.71941, 0.91534, 1.4194", \
+                        "0.59371, 0.60453, 0.62725, 0.67127, 0.75845, 0.95434, 1.4586", \
+                        "0.69505, 0.70587, 0.72852, 0.77255, 0.85959, 1.0555, 1.5597", \
+                        "0.93712, 0.94791, 0.97059, 1.0146, 1.1016, 1.2974, 1.8014", \
+                        "1.4898, 1.5006, 1.5233, 1.5673, 1.6543, 1.8502, 2.3542");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049987, 0.069360, 0.11992, 0.25601, 0.62224, 1.6024, 4.2212", \
-                        "0.050015, 0.069375, 0.11994, 0.25586, 0.62224, 1.6023, 4.2212", \
-                        "0.049928, 0.069396, 0.11988, 0.25593, 0.62227, 1.6024, 4.2211", \
-                        "0.049893, 0.069243, 0.11977, 0.25584, 0.62231, 1.6024, 4.2212", \
-                        "0.051037, 0.069918, 0.12001, 0.25594, 0.62228, 1.6025, 4.2211", \
-                        "0.054731, 0.073071, 0.12211, 0.25667, 0.62244, 1.6025, 4.2212", \
-                        "0.062738, 0.079178, 0.12523, 0.25799, 0.62352, 1.6027, 4.2212");
+                    values ("0.059310, 0.079177, 0.13270, 0.27792, 0.66756, 1.7091, 4.4915", \
+                        "0.059250, 0.079144, 0.13273, 0.27780, 0.66755, 1.7091, 4.4916", \
+                        "0.059180, 0.079224, 0.13261, 0.27784, 0.66761, 1.7090, 4.4916", \
+                        "0.059187, 0.079140, 0.13269, 0.27783, 0.66757, 1.7090, 4.4916", \
+                        "0.060113, 0.079837, 0.13284, 0.27790, 0.66750, 1.7091, 4.4916", \
+                        "0.063182, 0.082336, 0.13464, 0.27868, 0.66768, 1.7091, 4.4916", \
+                        "0.068779, 0.086491, 0.13657, 0.27941, 0.66865, 1.7093, 4.4916");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044540, 0.051048, 0.065351, 0.096860, 0.17226, 0.37877, 0.96364", \
-                        "0.044472, 0.051190, 0.065483, 0.096869, 0.17233, 0.37874, 0.96360", \
-                        "0.044658, 0.051144, 0.065395, 0.096961, 0.17234, 0.37879, 0.96364", \
-                        "0.044555, 0.051064, 0.065378, 0.096931, 0.17236, 0.37876, 0.96361", \
-                        "0.044615, 0.051167, 0.065490, 0.096936, 0.17230, 0.37875, 0.96355", \
-                        "0.044651, 0.051148, 0.065481, 0.096954, 0.17238, 0.37875, 0.96368", \
-                        "0.044463, 0.051023, 0.065442, 0.096947, 0.17234, 0.37876, 0.96357");
+                    values ("0.049660, 0.055951, 0.070609, 0.10468, 0.18915, 0.42268, 1.0785", \
+                        "0.049631, 0.055719, 0.070526, 0.10469, 0.18922, 0.42265, 1.0785", \
+                        "0.049459, 0.056052, 0.070561, 0.10472, 0.18923, 0.42281, 1.0785", \
+                        "0.049645, 0.055949, 0.070511, 0.10474, 0.18923, 0.42275, 1.0783", \
+                        "0.049612, 0.055872, 0.070552, 0.10473, 0.18924, 0.42276, 1.0784", \
+                        "0.049612, 0.055949, 0.070624, 0.10474, 0.18924, 0.42276, 1.0785", \
+                        "0.049625, 0.056065, 0.070654, 0.10468, 0.18923, 0.42269, 1.0782");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019972, 0.021113, 0.024091, 0.031815, 0.052228, 0.10661, 0.25156", \
-                        "0.019929, 0.021062, 0.024035, 0.031767, 0.052188, 0.10657, 0.25152", \
-                        "0.019907, 0.021029, 0.023987, 0.031729, 0.052165, 0.10656, 0.25156", \
-                        "0.020072, 0.021184, 0.024134, 0.031887, 0.052355, 0.10678, 0.25175", \
-                        "0.021332, 0.022431, 0.025362, 0.033102, 0.053590, 0.10805, 0.25307", \
-                        "0.024775, 0.025865, 0.028770, 0.036483, 0.056976, 0.11147, 0.25655", \
-                        "0.033467, 0.034529, 0.037402, 0.045078, 0.065533, 0.12004, 0.26522");
+                    values ("0.017499, 0.018638, 0.021600, 0.029294, 0.049691, 0.10405, 0.24874", \
+                        "0.017430, 0.018568, 0.021533, 0.029239, 0.049638, 0.10400, 0.24869", \
+                        "0.017394, 0.018523, 0.021481, 0.029207, 0.049638, 0.10401, 0.24870", \
+                        "0.017610, 0.018728, 0.021680, 0.029417, 0.049890, 0.10429, 0.24901", \
+                        "0.018805, 0.019919, 0.022848, 0.030578, 0.051072, 0.10552, 0.25028", \
+                        "0.021915, 0.023009, 0.025913, 0.033621, 0.054114, 0.10860, 0.25344", \
+                        "0.029166, 0.030245, 0.033131, 0.040818, 0.061273, 0.11577, 0.26076");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032003, 0.030995, 0.028270, 0.020834, 0.00063347, -0.053690, -0.19887", \
-                        "0.031296, 0.030294, 0.027575, 0.020121, -0.000083724, -0.054406, -0.19953", \
-                        "0.030545, 0.029524, 0.026803, 0.019359, -0.00084906, -0.055173, -0.20038", \
-                        "0.029964, 0.028962, 0.026235, 0.018792, -0.0014384, -0.055758, -0.20091", \
-                        "0.029580, 0.028566, 0.025830, 0.018379, -0.0018542, -0.056175, -0.20133", \
-                        "0.029264, 0.028258, 0.025536, 0.018069, -0.0021714, -0.056487, -0.20164", \
-                        "0.029844, 0.028831, 0.026102, 0.018638, -0.0016053, -0.055917, -0.20107");
+                    values ("0.029167, 0.028161, 0.025430, 0.017977, -0.0022398, -0.056569, -0.20173", \
+                        "0.028552, 0.027546, 0.024817, 0.017363, -0.0028551, -0.057186, -0.20234", \
+                        "0.027871, 0.026864, 0.024131, 0.016673, -0.0035526, -0.057880, -0.20303", \
+                        "0.027319, 0.026312, 0.023577, 0.016108, -0.0041205, -0.058449, -0.20360", \
+                        "0.026930, 0.025917, 0.023178, 0.015719, -0.0045303, -0.058851, -0.20399", \
+                        "0.026649, 0.025638, 0.022904, 0.015433, -0.0048246, -0.059137, -0.20430", \
+                        "0.027225, 0.026218, 0.023472, 0.015997, -0.0042530, -0.058572, -0.20372");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.089612, 0.10589, 0.14674, 0.24994, 0.52107, 1.2422, 3.1673", \
-                        "0.096365, 0.11259, 0.15337, 0.25661, 0.52786, 1.2490, 3.1741", \
-                        "0.11200, 0.12812, 0.16869, 0.27207, 0.54363, 1.2650, 3.1901", \
-                        "0.14900, 0.16497, 0.20533, 0.30873, 0.58066, 1.3024, 3.2277", \
-                        "0.22664, 0.24259, 0.28280, 0.38603, 0.65803, 1.3802, 3.3059", \
-                        "0.38231, 0.39874, 0.43945, 0.54277, 0.81469, 1.5372, 3.4632", \
-                        "0.71487, 0.73224, 0.77369, 0.87687, 1.1489, 1.8714, 3.7979");
+                    values ("0.10293, 0.12014, 0.16285, 0.27213, 0.56038, 1.3275, 3.3754", \
+                        "0.10972, 0.12689, 0.16965, 0.27909, 0.56734, 1.3344, 3.3824", \
+                        "0.12522, 0.14223, 0.18492, 0.29468, 0.58330, 1.3506, 3.3985", \
+                        "0.16191, 0.17885, 0.22139, 0.33127, 0.62043, 1.3881, 3.4362", \
+                        "0.24020, 0.25702, 0.29934, 0.40908, 0.69850, 1.4667, 3.5152", \
+                        "0.39683, 0.41390, 0.45647, 0.56628, 0.85560, 1.6241, 3.6730", \
+                        "0.72276, 0.74033, 0.78315, 0.89253, 1.1821, 1.9508, 4.0002");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.55137, 0.56265, 0.58561, 0.62875, 0.71115, 0.89108, 1.3485", \
-                        "0.55263, 0.56389, 0.58687, 0.62997, 0.71241, 0.89230, 1.3499", \
-                        "0.56459, 0.57577, 0.59878, 0.64186, 0.72428, 0.90417, 1.3617", \
-                        "0.60436, 0.61564, 0.63853, 0.68163, 0.76401, 0.94391, 1.4015", \
-                        "0.70662, 0.71772, 0.74067, 0.78368, 0.86594, 1.0459, 1.5034", \
-                        "0.94959, 0.96081, 0.98373, 1.0267, 1.1090, 1.2888, 1.7461", \
-                        "1.5079, 1.5191, 1.5420, 1.5850, 1.6673, 1.8471, 2.3045");
+                    values ("0.54157, 0.55240, 0.57519, 0.61930, 0.70652, 0.90246, 1.4065", \
+                        "0.54289, 0.55378, 0.57653, 0.62066, 0.70786, 0.90376, 1.4079", \
+                        "0.55455, 0.56539, 0.58812, 0.63224, 0.71941, 0.91534, 1.4194", \
+                        "0.59371, 0.60453, 0.62725, 0.67127, 0.75845, 0.95434, 1.4586", \
+                        "0.69505, 0.70587, 0.72852, 0.77255, 0.85959, 1.0555, 1.5597", \
+                        "0.93712, 0.94791, 0.97059, 1.0146, 1.1016, 1.2974, 1.8014", \
+                        "1.4898, 1.5006, 1.5233, 1.5673, 1.6543, 1.8502, 2.3542");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.049987, 0.069360, 0.11992, 0.25601, 0.62224, 1.6024, 4.2212", \
-                        "0.050015, 0.069375, 0.11994, 0.25586, 0.62224, 1.6023, 4.2212", \
-                        "0.049928, 0.069396, 0.11988, 0.25593, 0.62227, 1.6024, 4.2211", \
-                        "0.049893, 0.069243, 0.11977, 0.25584, 0.62231, 1.6024, 4.2212", \
-                        "0.051037, 0.069918, 0.12001, 0.25594, 0.62228, 1.6025, 4.2211", \
-                        "0.054731, 0.073071, 0.12211, 0.25667, 0.62244, 1.6025, 4.2212", \
-                        "0.062738, 0.079178, 0.12523, 0.25799, 0.62352, 1.6027, 4.2212");
+                    values ("0.059310, 0.079177, 0.13270, 0.27792, 0.66756, 1.7091, 4.4915", \
+                        "0.059250, 0.079144, 0.13273, 0.27780, 0.66755, 1.7091, 4.4916", \
+                        "0.059180, 0.079224, 0.13261, 0.27784, 0.66761, 1.7090, 4.4916", \
+                        "0.059187, 0.079140, 0.13269, 0.27783, 0.66757, 1.7090, 4.4916", \
+                        "0.060113, 0.079837, 0.13284, 0.27790, 0.66750, 1.7091, 4.4916", \
+                        "0.063182, 0.082336, 0.13464, 0.27868, 0.66768, 1.7091, 4.4916", \
+                        "0.068779, 0.086491, 0.13657, 0.27941, 0.66865, 1.7093, 4.4916");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044540, 0.051048, 0.065351, 0.096860, 0.17226, 0.37877, 0.96364", \
-                        "0.044472, 0.051190, 0.065483, 0.096869, 0.17233, 0.37874, 0.96360", \
-                        "0.044658, 0.051144, 0.065395, 0.096961, 0.17234, 0.37879, 0.96364", \
-                        "0.044555, 0.051064, 0.065378, 0.096931, 0.17236, 0.37876, 0.96361", \
-                        "0.044615, 0.051167, 0.065490, 0.096936, 0.17230, 0.37875, 0.96355", \
-                        "0.044651, 0.051148, 0.065481, 0.096954, 0.17238, 0.37875, 0.96368", \
-                        "0.044463, 0.051023, 0.065442, 0.096947, 0.17234, 0.37876, 0.96357");
+                    values ("0.049660, 0.055951, 0.070609, 0.10468, 0.18915, 0.42268, 1.0785", \
+                        "0.049631, 0.055719, 0.070526, 0.10469, 0.18922, 0.42265, 1.0785", \
+                        "0.049459, 0.056052, 0.070561, 0.10472, 0.18923, 0.42281, 1.0785", \
+                        "0.049645, 0.055949, 0.070511, 0.10474, 0.18923, 0.42275, 1.0783", \
+                        "0.049612, 0.055872, 0.070552, 0.10473, 0.18924, 0.42276, 1.0784", \
+                        "0.049612, 0.055949, 0.070624, 0.10474, 0.18924, 0.42276, 1.0785", \
+                        "0.049625, 0.056065, 0.070654, 0.10468, 0.18923, 0.42269, 1.0782");
                 }
             }
         }

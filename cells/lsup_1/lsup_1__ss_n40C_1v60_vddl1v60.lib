@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044313;
-            rise_capacitance : 0.0044292;
-            fall_capacitance : 0.0044334;
+            capacitance : 0.0044726;
+            rise_capacitance : 0.0044721;
+            fall_capacitance : 0.0044730;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.063422;
+            max_capacitance : 0.058101;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.078646, 0.094677, 0.13502, 0.23773, 0.50858, 1.2296, 3.1547", \
-                        "0.084490, 0.10043, 0.14078, 0.24366, 0.51467, 1.2358, 3.1608", \
-                        "0.098098, 0.11394, 0.15426, 0.25745, 0.52881, 1.2501, 3.1752", \
-                        "0.12727, 0.14296, 0.18305, 0.28632, 0.55807, 1.2798, 3.2050", \
-                        "0.18024, 0.19615, 0.23642, 0.33959, 0.61151, 1.3336, 3.2592", \
-                        "0.27924, 0.29555, 0.33618, 0.43955, 0.71171, 1.4341, 3.3601", \
-                        "0.48136, 0.49855, 0.53988, 0.64307, 0.91522, 1.6380, 3.5644");
+                    values ("0.092170, 0.10907, 0.15145, 0.26035, 0.54836, 1.3154, 3.3633", \
+                        "0.097989, 0.11491, 0.15732, 0.26648, 0.55457, 1.3216, 3.3695", \
+                        "0.11136, 0.12819, 0.17071, 0.28032, 0.56886, 1.3361, 3.3840", \
+                        "0.14033, 0.15703, 0.19942, 0.30922, 0.59833, 1.3659, 3.4140", \
+                        "0.19388, 0.21077, 0.25330, 0.36301, 0.65238, 1.4205, 3.4689", \
+                        "0.29419, 0.31124, 0.35382, 0.46375, 0.75345, 1.5219, 3.5708", \
+                        "0.49438, 0.51191, 0.55467, 0.66408, 0.95381, 1.7229, 3.7722");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.44111, 0.45238, 0.47535, 0.51849, 0.60088, 0.78066, 1.2382", \
-                        "0.44059, 0.45189, 0.47486, 0.51794, 0.60031, 0.78016, 1.2377", \
-                        "0.45139, 0.46269, 0.48555, 0.52860, 0.61098, 0.79084, 1.2484", \
-                        "0.48835, 0.49953, 0.52248, 0.56549, 0.64782, 0.82766, 1.2852", \
-                        "0.58206, 0.59324, 0.61616, 0.65916, 0.74145, 0.92133, 1.3789", \
-                        "0.79344, 0.80464, 0.82754, 0.87048, 0.95275, 1.1326, 1.5901", \
-                        "1.2084, 1.2197, 1.2428, 1.2859, 1.3683, 1.5481, 2.0054");
+                    values ("0.44198, 0.45284, 0.47558, 0.51974, 0.60689, 0.80279, 1.3069", \
+                        "0.44109, 0.45196, 0.47476, 0.51888, 0.60606, 0.80199, 1.3062", \
+                        "0.45088, 0.46176, 0.48445, 0.52853, 0.61566, 0.81165, 1.3157", \
+                        "0.48673, 0.49759, 0.52026, 0.56430, 0.65138, 0.84729, 1.3514", \
+                        "0.57955, 0.59036, 0.61302, 0.65701, 0.74408, 0.94008, 1.4442", \
+                        "0.78759, 0.79839, 0.82104, 0.86502, 0.95204, 1.1479, 1.6521", \
+                        "1.1941, 1.2050, 1.2279, 1.2720, 1.3592, 1.5550, 2.0590");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048909, 0.068265, 0.11908, 0.25548, 0.62206, 1.6023, 4.2211", \
-                        "0.048927, 0.068312, 0.11912, 0.25548, 0.62203, 1.6023, 4.2211", \
-                        "0.048966, 0.068318, 0.11908, 0.25550, 0.62206, 1.6023, 4.2210", \
-                        "0.048965, 0.068200, 0.11899, 0.25550, 0.62207, 1.6023, 4.2211", \
-                        "0.050595, 0.069650, 0.11983, 0.25568, 0.62210, 1.6023, 4.2210", \
-                        "0.053722, 0.072299, 0.12162, 0.25687, 0.62251, 1.6023, 4.2211", \
-                        "0.061358, 0.078137, 0.12468, 0.25780, 0.62346, 1.6030, 4.2212");
+                    values ("0.058303, 0.078361, 0.13221, 0.27770, 0.66749, 1.7090, 4.4914", \
+                        "0.058297, 0.078321, 0.13216, 0.27764, 0.66741, 1.7090, 4.4914", \
+                        "0.058235, 0.078312, 0.13207, 0.27769, 0.66745, 1.7089, 4.4914", \
+                        "0.058164, 0.078268, 0.13208, 0.27764, 0.66748, 1.7089, 4.4915", \
+                        "0.059987, 0.079843, 0.13300, 0.27779, 0.66751, 1.7090, 4.4915", \
+                        "0.062658, 0.081876, 0.13442, 0.27896, 0.66808, 1.7089, 4.4914", \
+                        "0.067887, 0.085771, 0.13625, 0.27936, 0.66923, 1.7098, 4.4914");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044469, 0.051039, 0.065407, 0.096842, 0.17231, 0.37874, 0.96367", \
-                        "0.044591, 0.051016, 0.065398, 0.096860, 0.17227, 0.37874, 0.96359", \
-                        "0.044527, 0.050890, 0.065301, 0.096935, 0.17229, 0.37875, 0.96361", \
-                        "0.044506, 0.051068, 0.065452, 0.096970, 0.17231, 0.37876, 0.96362", \
-                        "0.044602, 0.051133, 0.065392, 0.096966, 0.17234, 0.37875, 0.96364", \
-                        "0.044452, 0.051053, 0.065455, 0.096938, 0.17234, 0.37879, 0.96366", \
-                        "0.044827, 0.051473, 0.065872, 0.097319, 0.17248, 0.37884, 0.96362");
+                    values ("0.049602, 0.055905, 0.070631, 0.10466, 0.18923, 0.42280, 1.0785", \
+                        "0.049441, 0.055884, 0.070618, 0.10469, 0.18917, 0.42281, 1.0782", \
+                        "0.049538, 0.055728, 0.070635, 0.10472, 0.18925, 0.42281, 1.0785", \
+                        "0.049431, 0.055693, 0.070520, 0.10470, 0.18923, 0.42276, 1.0784", \
+                        "0.049482, 0.055917, 0.070546, 0.10475, 0.18925, 0.42280, 1.0784", \
+                        "0.049612, 0.055900, 0.070560, 0.10471, 0.18925, 0.42275, 1.0785", \
+                        "0.049801, 0.056317, 0.071061, 0.10519, 0.18940, 0.42273, 1.0785");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.019418, 0.020560, 0.023529, 0.031224, 0.051636, 0.10600, 0.25095", \
-                        "0.019364, 0.020500, 0.023463, 0.031173, 0.051591, 0.10597, 0.25092", \
-                        "0.019252, 0.020375, 0.023325, 0.031081, 0.051526, 0.10591, 0.25088", \
-                        "0.019317, 0.020434, 0.023383, 0.031140, 0.051616, 0.10603, 0.25103", \
-                        "0.020261, 0.021366, 0.024300, 0.032033, 0.052533, 0.10699, 0.25201", \
-                        "0.023065, 0.024158, 0.027079, 0.034797, 0.055287, 0.10977, 0.25485", \
-                        "0.030352, 0.031419, 0.034304, 0.041986, 0.062443, 0.11695, 0.26213");
+                    values ("0.017015, 0.018154, 0.021101, 0.028771, 0.049154, 0.10351, 0.24820", \
+                        "0.016935, 0.018070, 0.021025, 0.028713, 0.049102, 0.10346, 0.24815", \
+                        "0.016846, 0.017977, 0.020937, 0.028662, 0.049085, 0.10345, 0.24815", \
+                        "0.016971, 0.018094, 0.021050, 0.028790, 0.049256, 0.10365, 0.24837", \
+                        "0.017885, 0.018995, 0.021930, 0.029663, 0.050155, 0.10460, 0.24936", \
+                        "0.020457, 0.021549, 0.024464, 0.032188, 0.052676, 0.10715, 0.25201", \
+                        "0.026764, 0.027846, 0.030737, 0.038428, 0.058878, 0.11338, 0.25839");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.033751, 0.032757, 0.030023, 0.022594, 0.0023636, -0.051963, -0.19712", \
-                        "0.032794, 0.031793, 0.029072, 0.021629, 0.0014024, -0.052928, -0.19808", \
-                        "0.031973, 0.030956, 0.028238, 0.020783, 0.00055099, -0.053780, -0.19893", \
-                        "0.031387, 0.030373, 0.027655, 0.020205, -0.000043664, -0.054368, -0.19947", \
-                        "0.030970, 0.029955, 0.027222, 0.019768, -0.00048509, -0.054803, -0.19999", \
-                        "0.031146, 0.030139, 0.027403, 0.019932, -0.00031480, -0.054632, -0.19978", \
-                        "0.031942, 0.030930, 0.028192, 0.020729, 0.00048008, -0.053841, -0.19898");
+                    values ("0.031128, 0.030124, 0.027394, 0.019945, -0.00028752, -0.054621, -0.19978", \
+                        "0.030286, 0.029282, 0.026553, 0.019097, -0.0011383, -0.055467, -0.20062", \
+                        "0.029499, 0.028489, 0.025751, 0.018288, -0.0019550, -0.056282, -0.20143", \
+                        "0.028923, 0.027911, 0.025171, 0.017702, -0.0025448, -0.056871, -0.20202", \
+                        "0.028519, 0.027505, 0.024761, 0.017293, -0.0029643, -0.057285, -0.20243", \
+                        "0.028702, 0.027691, 0.024949, 0.017468, -0.0027895, -0.057107, -0.20225", \
+                        "0.029349, 0.028334, 0.025590, 0.018108, -0.0021467, -0.056467, -0.20161");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__ss_n40C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.078646, 0.094677, 0.13502, 0.23773, 0.50858, 1.2296, 3.1547", \
-                        "0.084490, 0.10043, 0.14078, 0.24366, 0.51467, 1.2358, 3.1608", \
-                        "0.098098, 0.11394, 0.15426, 0.25745, 0.52881, 1.2501, 3.1752", \
-                        "0.12727, 0.14296, 0.18305, 0.28632, 0.55807, 1.2798, 3.2050", \
-                        "0.18024, 0.19615, 0.23642, 0.33959, 0.61151, 1.3336, 3.2592", \
-                        "0.27924, 0.29555, 0.33618, 0.43955, 0.71171, 1.4341, 3.3601", \
-                        "0.48136, 0.49855, 0.53988, 0.64307, 0.91522, 1.6380, 3.5644");
+                    values ("0.092170, 0.10907, 0.15145, 0.26035, 0.54836, 1.3154, 3.3633", \
+                        "0.097989, 0.11491, 0.15732, 0.26648, 0.55457, 1.3216, 3.3695", \
+                        "0.11136, 0.12819, 0.17071, 0.28032, 0.56886, 1.3361, 3.3840", \
+                        "0.14033, 0.15703, 0.19942, 0.30922, 0.59833, 1.3659, 3.4140", \
+                        "0.19388, 0.21077, 0.25330, 0.36301, 0.65238, 1.4205, 3.4689", \
+                        "0.29419, 0.31124, 0.35382, 0.46375, 0.75345, 1.5219, 3.5708", \
+                        "0.49438, 0.51191, 0.55467, 0.66408, 0.95381, 1.7229, 3.7722");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.44111, 0.45238, 0.47535, 0.51849, 0.60088, 0.78066, 1.2382", \
-                        "0.44059, 0.45189, 0.47486, 0.51794, 0.60031, 0.78016, 1.2377", \
-                        "0.45139, 0.46269, 0.48555, 0.52860, 0.61098, 0.79084, 1.2484", \
-                        "0.48835, 0.49953, 0.52248, 0.56549, 0.64782, 0.82766, 1.2852", \
-                        "0.58206, 0.59324, 0.61616, 0.65916, 0.74145, 0.92133, 1.3789", \
-                        "0.79344, 0.80464, 0.82754, 0.87048, 0.95275, 1.1326, 1.5901", \
-                        "1.2084, 1.2197, 1.2428, 1.2859, 1.3683, 1.5481, 2.0054");
+                    values ("0.44198, 0.45284, 0.47558, 0.51974, 0.60689, 0.80279, 1.3069", \
+                        "0.44109, 0.45196, 0.47476, 0.51888, 0.60606, 0.80199, 1.3062", \
+                        "0.45088, 0.46176, 0.48445, 0.52853, 0.61566, 0.81165, 1.3157", \
+                        "0.48673, 0.49759, 0.52026, 0.56430, 0.65138, 0.84729, 1.3514", \
+                        "0.57955, 0.59036, 0.61302, 0.65701, 0.74408, 0.94008, 1.4442", \
+                        "0.78759, 0.79839, 0.82104, 0.86502, 0.95204, 1.1479, 1.6521", \
+                        "1.1941, 1.2050, 1.2279, 1.2720, 1.3592, 1.5550, 2.0590");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.048909, 0.068265, 0.11908, 0.25548, 0.62206, 1.6023, 4.2211", \
-                        "0.048927, 0.068312, 0.11912, 0.25548, 0.62203, 1.6023, 4.2211", \
-                        "0.048966, 0.068318, 0.11908, 0.25550, 0.62206, 1.6023, 4.2210", \
-                        "0.048965, 0.068200, 0.11899, 0.25550, 0.62207, 1.6023, 4.2211", \
-                        "0.050595, 0.069650, 0.11983, 0.25568, 0.62210, 1.6023, 4.2210", \
-                        "0.053722, 0.072299, 0.12162, 0.25687, 0.62251, 1.6023, 4.2211", \
-                        "0.061358, 0.078137, 0.12468, 0.25780, 0.62346, 1.6030, 4.2212");
+                    values ("0.058303, 0.078361, 0.13221, 0.27770, 0.66749, 1.7090, 4.4914", \
+                        "0.058297, 0.078321, 0.13216, 0.27764, 0.66741, 1.7090, 4.4914", \
+                        "0.058235, 0.078312, 0.13207, 0.27769, 0.66745, 1.7089, 4.4914", \
+                        "0.058164, 0.078268, 0.13208, 0.27764, 0.66748, 1.7089, 4.4915", \
+                        "0.059987, 0.079843, 0.13300, 0.27779, 0.66751, 1.7090, 4.4915", \
+                        "0.062658, 0.081876, 0.13442, 0.27896, 0.66808, 1.7089, 4.4914", \
+                        "0.067887, 0.085771, 0.13625, 0.27936, 0.66923, 1.7098, 4.4914");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044469, 0.051039, 0.065407, 0.096842, 0.17231, 0.37874, 0.96367", \
-                        "0.044591, 0.051016, 0.065398, 0.096860, 0.17227, 0.37874, 0.96359", \
-                        "0.044527, 0.050890, 0.065301, 0.096935, 0.17229, 0.37875, 0.96361", \
-                        "0.044506, 0.051068, 0.065452, 0.096970, 0.17231, 0.37876, 0.96362", \
-                        "0.044602, 0.051133, 0.065392, 0.096966, 0.17234, 0.37875, 0.96364", \
-                        "0.044452, 0.051053, 0.065455, 0.096938, 0.17234, 0.37879, 0.96366", \
-                        "0.044827, 0.051473, 0.065872, 0.097319, 0.17248, 0.37884, 0.96362");
+                    values ("0.049602, 0.055905, 0.070631, 0.10466, 0.18923, 0.42280, 1.0785", \
+                        "0.049441, 0.055884, 0.070618, 0.10469, 0.18917, 0.42281, 1.0782", \
+                        "0.049538, 0.055728, 0.070635, 0.10472, 0.18925, 0.42281, 1.0785", \
+                        "0.049431, 0.055693, 0.070520, 0.10470, 0.18923, 0.42276, 1.0784", \
+                        "0.049482, 0.055917, 0.070546, 0.10475, 0.18925, 0.42280, 1.0784", \
+                        "0.049612, 0.055900, 0.070560, 0.10471, 0.18925, 0.42275, 1.0785", \
+                        "0.049801, 0.056317, 0.071061, 0.10519, 0.18940, 0.42273, 1.0785");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0043643;
-            rise_capacitance : 0.0043646;
-            fall_capacitance : 0.0043641;
+            capacitance : 0.0044050;
+            rise_capacitance : 0.0044062;
+            fall_capacitance : 0.0044038;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.11942;
+            max_capacitance : 0.10746;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22518, 0.24472, 0.28065, 0.33938, 0.47860, 0.84826, 1.8344", \
-                        "0.23259, 0.25219, 0.28799, 0.34676, 0.48595, 0.85561, 1.8418", \
-                        "0.25060, 0.27018, 0.30595, 0.36470, 0.50392, 0.87360, 1.8598", \
-                        "0.29515, 0.31474, 0.35045, 0.40922, 0.54834, 0.91806, 1.9041", \
-                        "0.40494, 0.42426, 0.45980, 0.51826, 0.65730, 1.0271, 2.0133", \
-                        "0.67878, 0.69814, 0.73320, 0.79146, 0.93017, 1.2998, 2.2863", \
-                        "1.3341, 1.3526, 1.3873, 1.4451, 1.5833, 1.9525, 2.9391");
+                    values ("0.23882, 0.25639, 0.28931, 0.34953, 0.49982, 0.89831, 1.9608", \
+                        "0.24702, 0.26443, 0.29725, 0.35740, 0.50767, 0.90626, 1.9687", \
+                        "0.26551, 0.28308, 0.31580, 0.37596, 0.52621, 0.92482, 1.9874", \
+                        "0.31013, 0.32756, 0.36041, 0.42046, 0.57066, 0.96936, 2.0320", \
+                        "0.41780, 0.43524, 0.46763, 0.52759, 0.67764, 1.0763, 2.1390", \
+                        "0.68243, 0.69967, 0.73165, 0.79131, 0.94107, 1.3397, 2.4026", \
+                        "1.3210, 1.3378, 1.3693, 1.4286, 1.5779, 1.9761, 3.0390");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.2905, 1.2986, 1.3153, 1.3471, 1.4100, 1.5513, 1.9168", \
-                        "1.2936, 1.3016, 1.3183, 1.3501, 1.4131, 1.5544, 1.9200", \
-                        "1.3041, 1.3122, 1.3286, 1.3607, 1.4237, 1.5650, 1.9307", \
-                        "1.3381, 1.3461, 1.3628, 1.3945, 1.4573, 1.5989, 1.9643", \
-                        "1.4350, 1.4429, 1.4595, 1.4913, 1.5538, 1.6947, 2.0604", \
-                        "1.6765, 1.6845, 1.7011, 1.7330, 1.7957, 1.9370, 2.3021", \
-                        "2.2502, 2.2582, 2.2749, 2.3067, 2.3697, 2.5115, 2.8765");
+                    values ("1.1884, 1.1963, 1.2132, 1.2464, 1.3138, 1.4691, 1.8730", \
+                        "1.1916, 1.1995, 1.2164, 1.2497, 1.3171, 1.4725, 1.8764", \
+                        "1.2026, 1.2105, 1.2276, 1.2608, 1.3281, 1.4836, 1.8872", \
+                        "1.2377, 1.2455, 1.2624, 1.2955, 1.3629, 1.5184, 1.9222", \
+                        "1.3353, 1.3431, 1.3599, 1.3930, 1.4601, 1.6151, 2.0188", \
+                        "1.5771, 1.5850, 1.6018, 1.6350, 1.7022, 1.8574, 2.2606", \
+                        "2.1504, 2.1583, 2.1751, 2.2084, 2.2760, 2.4316, 2.8348");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081408, 0.089828, 0.10294, 0.15066, 0.33555, 0.86079, 2.2670", \
-                        "0.081278, 0.089377, 0.10287, 0.15063, 0.33551, 0.86085, 2.2670", \
-                        "0.081156, 0.089602, 0.10283, 0.15060, 0.33558, 0.86065, 2.2668", \
-                        "0.080999, 0.089454, 0.10281, 0.15052, 0.33561, 0.86060, 2.2667", \
-                        "0.080451, 0.088676, 0.10229, 0.15038, 0.33539, 0.86080, 2.2667", \
-                        "0.079582, 0.088198, 0.10177, 0.15041, 0.33549, 0.86063, 2.2670", \
-                        "0.078898, 0.087304, 0.10133, 0.15049, 0.33561, 0.86084, 2.2670");
+                    values ("0.080050, 0.087231, 0.10203, 0.16073, 0.36679, 0.93729, 2.4625", \
+                        "0.079548, 0.086872, 0.10190, 0.16095, 0.36679, 0.93735, 2.4627", \
+                        "0.079612, 0.086809, 0.10177, 0.16091, 0.36672, 0.93719, 2.4628", \
+                        "0.079466, 0.086368, 0.10170, 0.16068, 0.36693, 0.93725, 2.4627", \
+                        "0.078573, 0.085873, 0.10116, 0.16064, 0.36696, 0.93728, 2.4628", \
+                        "0.076851, 0.084444, 0.10041, 0.16051, 0.36683, 0.93738, 2.4629", \
+                        "0.076114, 0.083465, 0.10001, 0.16071, 0.36671, 0.93760, 2.4628");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030396, 0.035447, 0.046552, 0.071554, 0.13290, 0.30257, 0.77836", \
-                        "0.030432, 0.035447, 0.046545, 0.071562, 0.13290, 0.30255, 0.77840", \
-                        "0.030391, 0.035430, 0.046545, 0.071549, 0.13290, 0.30259, 0.77845", \
-                        "0.030423, 0.035455, 0.046566, 0.071551, 0.13289, 0.30258, 0.77851", \
-                        "0.030446, 0.035451, 0.046541, 0.071584, 0.13288, 0.30258, 0.77848", \
-                        "0.030425, 0.035436, 0.046581, 0.071560, 0.13293, 0.30259, 0.77851", \
-                        "0.030416, 0.035389, 0.046576, 0.071569, 0.13293, 0.30261, 0.77844");
+                    values ("0.033909, 0.039015, 0.050820, 0.078620, 0.14889, 0.34317, 0.88326", \
+                        "0.033899, 0.038996, 0.050891, 0.078667, 0.14896, 0.34320, 0.88339", \
+                        "0.033908, 0.039030, 0.050875, 0.078642, 0.14885, 0.34319, 0.88301", \
+                        "0.033918, 0.039032, 0.050826, 0.078683, 0.14886, 0.34317, 0.88316", \
+                        "0.033917, 0.038981, 0.050860, 0.078675, 0.14896, 0.34321, 0.88321", \
+                        "0.033908, 0.038989, 0.050835, 0.078690, 0.14895, 0.34314, 0.88339", \
+                        "0.033919, 0.039037, 0.050842, 0.078672, 0.14892, 0.34317, 0.88359");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.042329, 0.043500, 0.046907, 0.056526, 0.082432, 0.15143, 0.33525", \
-                        "0.042220, 0.043364, 0.046794, 0.056409, 0.082306, 0.15132, 0.33514", \
-                        "0.042111, 0.043259, 0.046692, 0.056296, 0.082209, 0.15121, 0.33505", \
-                        "0.042400, 0.043555, 0.046986, 0.056595, 0.082485, 0.15151, 0.33533", \
-                        "0.044131, 0.045278, 0.048719, 0.058300, 0.084173, 0.15319, 0.33704", \
-                        "0.051531, 0.052696, 0.056120, 0.065671, 0.091480, 0.16049, 0.34440", \
-                        "0.072550, 0.073710, 0.077122, 0.086613, 0.11232, 0.18120, 0.36516");
+                    values ("0.037723, 0.038975, 0.042521, 0.052216, 0.078172, 0.14716, 0.33096", \
+                        "0.037615, 0.038860, 0.042411, 0.052104, 0.078058, 0.14705, 0.33085", \
+                        "0.037529, 0.038782, 0.042332, 0.052021, 0.077977, 0.14697, 0.33077", \
+                        "0.037807, 0.039065, 0.042611, 0.052286, 0.078224, 0.14724, 0.33105", \
+                        "0.039229, 0.040495, 0.044039, 0.053720, 0.079635, 0.14865, 0.33248", \
+                        "0.045100, 0.046366, 0.049898, 0.059533, 0.085385, 0.15442, 0.33831", \
+                        "0.062837, 0.064097, 0.067614, 0.077182, 0.10294, 0.17186, 0.35580");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.071717, 0.070413, 0.066941, 0.057495, 0.031958, -0.036745, -0.22038", \
-                        "0.071164, 0.069868, 0.066384, 0.056944, 0.031412, -0.037274, -0.22095", \
-                        "0.070227, 0.068930, 0.065442, 0.056020, 0.030487, -0.038233, -0.22183", \
-                        "0.069028, 0.067727, 0.064236, 0.054789, 0.029228, -0.039453, -0.22311", \
-                        "0.067884, 0.066580, 0.063087, 0.053642, 0.028095, -0.040630, -0.22425", \
-                        "0.066944, 0.065639, 0.062144, 0.052703, 0.027155, -0.041488, -0.22514", \
-                        "0.066159, 0.064851, 0.061356, 0.051909, 0.026378, -0.042225, -0.22586");
+                    values ("0.061714, 0.060419, 0.056935, 0.047497, 0.021943, -0.046758, -0.23042", \
+                        "0.061202, 0.059910, 0.056427, 0.046992, 0.021438, -0.047261, -0.23093", \
+                        "0.060364, 0.059062, 0.055584, 0.046147, 0.020599, -0.048091, -0.23177", \
+                        "0.059284, 0.057981, 0.054494, 0.045046, 0.019482, -0.049201, -0.23287", \
+                        "0.058255, 0.056948, 0.053456, 0.044016, 0.018451, -0.050236, -0.23393", \
+                        "0.057400, 0.056103, 0.052611, 0.043167, 0.017602, -0.051064, -0.23471", \
+                        "0.056698, 0.055397, 0.051911, 0.042470, 0.016937, -0.051705, -0.23536");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22518, 0.24472, 0.28065, 0.33938, 0.47860, 0.84826, 1.8344", \
-                        "0.23259, 0.25219, 0.28799, 0.34676, 0.48595, 0.85561, 1.8418", \
-                        "0.25060, 0.27018, 0.30595, 0.36470, 0.50392, 0.87360, 1.8598", \
-                        "0.29515, 0.31474, 0.35045, 0.40922, 0.54834, 0.91806, 1.9041", \
-                        "0.40494, 0.42426, 0.45980, 0.51826, 0.65730, 1.0271, 2.0133", \
-                        "0.67878, 0.69814, 0.73320, 0.79146, 0.93017, 1.2998, 2.2863", \
-                        "1.3341, 1.3526, 1.3873, 1.4451, 1.5833, 1.9525, 2.9391");
+                    values ("0.23882, 0.25639, 0.28931, 0.34953, 0.49982, 0.89831, 1.9608", \
+                        "0.24702, 0.26443, 0.29725, 0.35740, 0.50767, 0.90626, 1.9687", \
+                        "0.26551, 0.28308, 0.31580, 0.37596, 0.52621, 0.92482, 1.9874", \
+                        "0.31013, 0.32756, 0.36041, 0.42046, 0.57066, 0.96936, 2.0320", \
+                        "0.41780, 0.43524, 0.46763, 0.52759, 0.67764, 1.0763, 2.1390", \
+                        "0.68243, 0.69967, 0.73165, 0.79131, 0.94107, 1.3397, 2.4026", \
+                        "1.3210, 1.3378, 1.3693, 1.4286, 1.5779, 1.9761, 3.0390");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("1.2905, 1.2986, 1.3153, 1.3471, 1.4100, 1.5513, 1.9168", \
-                        "1.2936, 1.3016, 1.3183, 1.3501, 1.4131, 1.5544, 1.9200", \
-                        "1.3041, 1.3122, 1.3286, 1.3607, 1.4237, 1.5650, 1.9307", \
-                        "1.3381, 1.3461, 1.3628, 1.3945, 1.4573, 1.5989, 1.9643", \
-                        "1.4350, 1.4429, 1.4595, 1.4913, 1.5538, 1.6947, 2.0604", \
-                        "1.6765, 1.6845, 1.7011, 1.7330, 1.7957, 1.9370, 2.3021", \
-                        "2.2502, 2.2582, 2.2749, 2.3067, 2.3697, 2.5115, 2.8765");
+                    values ("1.1884, 1.1963, 1.2132, 1.2464, 1.3138, 1.4691, 1.8730", \
+                        "1.1916, 1.1995, 1.2164, 1.2497, 1.3171, 1.4725, 1.8764", \
+                        "1.2026, 1.2105, 1.2276, 1.2608, 1.3281, 1.4836, 1.8872", \
+                        "1.2377, 1.2455, 1.2624, 1.2955, 1.3629, 1.5184, 1.9222", \
+                        "1.3353, 1.3431, 1.3599, 1.3930, 1.4601, 1.6151, 2.0188", \
+                        "1.5771, 1.5850, 1.6018, 1.6350, 1.7022, 1.8574, 2.2606", \
+                        "2.1504, 2.1583, 2.1751, 2.2084, 2.2760, 2.4316, 2.8348");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.081408, 0.089828, 0.10294, 0.15066, 0.33555, 0.86079, 2.2670", \
-                        "0.081278, 0.089377, 0.10287, 0.15063, 0.33551, 0.86085, 2.2670", \
-                        "0.081156, 0.089602, 0.10283, 0.15060, 0.33558, 0.86065, 2.2668", \
-                        "0.080999, 0.089454, 0.10281, 0.15052, 0.33561, 0.86060, 2.2667", \
-                        "0.080451, 0.088676, 0.10229, 0.15038, 0.33539, 0.86080, 2.2667", \
-                        "0.079582, 0.088198, 0.10177, 0.15041, 0.33549, 0.86063, 2.2670", \
-                        "0.078898, 0.087304, 0.10133, 0.15049, 0.33561, 0.86084, 2.2670");
+                    values ("0.080050, 0.087231, 0.10203, 0.16073, 0.36679, 0.93729, 2.4625", \
+                        "0.079548, 0.086872, 0.10190, 0.16095, 0.36679, 0.93735, 2.4627", \
+                        "0.079612, 0.086809, 0.10177, 0.16091, 0.36672, 0.93719, 2.4628", \
+                        "0.079466, 0.086368, 0.10170, 0.16068, 0.36693, 0.93725, 2.4627", \
+                        "0.078573, 0.085873, 0.10116, 0.16064, 0.36696, 0.93728, 2.4628", \
+                        "0.076851, 0.084444, 0.10041, 0.16051, 0.36683, 0.93738, 2.4629", \
+                        "0.076114, 0.083465, 0.10001, 0.16071, 0.36671, 0.93760, 2.4628");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030396, 0.035447, 0.046552, 0.071554, 0.13290, 0.30257, 0.77836", \
-                        "0.030432, 0.035447, 0.046545, 0.071562, 0.13290, 0.30255, 0.77840", \
-                        "0.030391, 0.035430, 0.046545, 0.071549, 0.13290, 0.30259, 0.77845", \
-                        "0.030423, 0.035455, 0.046566, 0.071551, 0.13289, 0.30258, 0.77851", \
-                        "0.030446, 0.035451, 0.046541, 0.071584, 0.13288, 0.30258, 0.77848", \
-                        "0.030425, 0.035436, 0.046581, 0.071560, 0.13293, 0.30259, 0.77851", \
-                        "0.030416, 0.035389, 0.046576, 0.071569, 0.13293, 0.30261, 0.77844");
+                    values ("0.033909, 0.039015, 0.050820, 0.078620, 0.14889, 0.34317, 0.88326", \
+                        "0.033899, 0.038996, 0.050891, 0.078667, 0.14896, 0.34320, 0.88339", \
+                        "0.033908, 0.039030, 0.050875, 0.078642, 0.14885, 0.34319, 0.88301", \
+                        "0.033918, 0.039032, 0.050826, 0.078683, 0.14886, 0.34317, 0.88316", \
+                        "0.033917, 0.038981, 0.050860, 0.078675, 0.14896, 0.34321, 0.88321", \
+                        "0.033908, 0.038989, 0.050835, 0.078690, 0.14895, 0.34314, 0.88339", \
+                        "0.033919, 0.039037, 0.050842, 0.078672, 0.14892, 0.34317, 0.88359");
                 }
             }
         }

@@ -52,7 +52,7 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v20") {
     }
     cell ("gatelabs__lsup_1") {
         area : 45.043;
-        cell_leakage_power : 0.020419;
+        cell_leakage_power : 0.020420;
         leakage_power () {
             value : 0.021666;
             when : "!A";
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044773;
-            rise_capacitance : 0.0044749;
-            fall_capacitance : 0.0044798;
+            capacitance : 0.0045234;
+            rise_capacitance : 0.0045243;
+            fall_capacitance : 0.0045225;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.11943;
+            max_capacitance : 0.10748;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.084309, 0.093656, 0.11623, 0.17066, 0.31034, 0.67997, 1.6660", \
-                        "0.091279, 0.10062, 0.12318, 0.17760, 0.31733, 0.68697, 1.6729", \
-                        "0.10798, 0.11730, 0.13983, 0.19417, 0.33394, 0.70359, 1.6896", \
-                        "0.14864, 0.15787, 0.18019, 0.23436, 0.37415, 0.74401, 1.7302", \
-                        "0.24655, 0.25580, 0.27793, 0.33180, 0.47155, 0.84164, 1.8281", \
-                        "0.46008, 0.47149, 0.49515, 0.54884, 0.68809, 1.0581, 2.0448", \
-                        "0.91939, 0.93459, 0.96258, 1.0170, 1.1556, 1.5252, 2.5118");
+                    values ("0.093564, 0.10360, 0.12772, 0.18576, 0.33604, 0.73415, 1.7964", \
+                        "0.10071, 0.11077, 0.13486, 0.19292, 0.34323, 0.74136, 1.8036", \
+                        "0.11755, 0.12756, 0.15159, 0.20965, 0.36001, 0.75823, 1.8204", \
+                        "0.15806, 0.16796, 0.19179, 0.24969, 0.40022, 0.79868, 1.8611", \
+                        "0.25569, 0.26550, 0.28910, 0.34674, 0.49731, 0.89605, 1.9587", \
+                        "0.46847, 0.47946, 0.50382, 0.56127, 0.71145, 1.1103, 2.1732", \
+                        "0.91561, 0.92966, 0.95714, 1.0148, 1.1644, 1.5630, 2.6260");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.43933, 0.44736, 0.46398, 0.49594, 0.55886, 0.70060, 1.0662", \
-                        "0.44356, 0.45162, 0.46824, 0.50025, 0.56312, 0.70489, 1.0705", \
-                        "0.45743, 0.46545, 0.48210, 0.51401, 0.57692, 0.71868, 1.0844", \
-                        "0.49627, 0.50428, 0.52090, 0.55284, 0.61573, 0.75749, 1.1231", \
-                        "0.59352, 0.60159, 0.61815, 0.65004, 0.71283, 0.85451, 1.2202", \
-                        "0.82415, 0.83215, 0.84878, 0.88060, 0.94345, 1.0850, 1.4506", \
-                        "1.3461, 1.3542, 1.3708, 1.4027, 1.4655, 1.6073, 1.9726");
+                    values ("0.42878, 0.43671, 0.45358, 0.48691, 0.55447, 0.71004, 1.1139", \
+                        "0.43323, 0.44114, 0.45802, 0.49137, 0.55891, 0.71448, 1.1184", \
+                        "0.44708, 0.45506, 0.47191, 0.50524, 0.57274, 0.72834, 1.1322", \
+                        "0.48576, 0.49370, 0.51058, 0.54385, 0.61136, 0.76692, 1.1708", \
+                        "0.58255, 0.59050, 0.60735, 0.64057, 0.70798, 0.86348, 1.2673", \
+                        "0.81214, 0.82012, 0.83695, 0.87021, 0.93764, 1.0931, 1.4968", \
+                        "1.3256, 1.3335, 1.3504, 1.3836, 1.4511, 1.6066, 2.0102");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031798, 0.041679, 0.067777, 0.13891, 0.33444, 0.86048, 2.2665", \
-                        "0.031821, 0.041633, 0.067797, 0.13889, 0.33447, 0.86042, 2.2665", \
-                        "0.031817, 0.041614, 0.067871, 0.13909, 0.33447, 0.86048, 2.2664", \
-                        "0.031813, 0.041708, 0.067787, 0.13905, 0.33443, 0.86038, 2.2665", \
-                        "0.034039, 0.043036, 0.068265, 0.13895, 0.33430, 0.86048, 2.2666", \
-                        "0.046310, 0.053423, 0.073925, 0.14009, 0.33462, 0.86057, 2.2666", \
-                        "0.063798, 0.070159, 0.085533, 0.14365, 0.33510, 0.86085, 2.2668");
+                    values ("0.037856, 0.048375, 0.076156, 0.15356, 0.36623, 0.93693, 2.4623", \
+                        "0.037870, 0.048373, 0.076199, 0.15355, 0.36623, 0.93703, 2.4625", \
+                        "0.037946, 0.048377, 0.076166, 0.15359, 0.36622, 0.93698, 2.4623", \
+                        "0.037902, 0.048382, 0.076197, 0.15362, 0.36603, 0.93686, 2.4624", \
+                        "0.039077, 0.049057, 0.076445, 0.15354, 0.36630, 0.93684, 2.4625", \
+                        "0.048743, 0.056909, 0.080333, 0.15434, 0.36636, 0.93712, 2.4623", \
+                        "0.064945, 0.071448, 0.089924, 0.15688, 0.36664, 0.93738, 2.4625");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030099, 0.035076, 0.046184, 0.071223, 0.13274, 0.30253, 0.77848", \
-                        "0.030054, 0.035073, 0.046186, 0.071229, 0.13273, 0.30252, 0.77840", \
-                        "0.030074, 0.035070, 0.046220, 0.071236, 0.13273, 0.30253, 0.77848", \
-                        "0.030087, 0.035045, 0.046185, 0.071241, 0.13274, 0.30253, 0.77850", \
-                        "0.030091, 0.035039, 0.046217, 0.071250, 0.13275, 0.30257, 0.77846", \
-                        "0.030076, 0.035065, 0.046219, 0.071254, 0.13275, 0.30250, 0.77846", \
-                        "0.030085, 0.035048, 0.046153, 0.071258, 0.13276, 0.30253, 0.77851");
+                    values ("0.033785, 0.038858, 0.050673, 0.078505, 0.14886, 0.34317, 0.88315", \
+                        "0.033790, 0.038874, 0.050681, 0.078559, 0.14882, 0.34315, 0.88295", \
+                        "0.033797, 0.038873, 0.050702, 0.078565, 0.14886, 0.34313, 0.88299", \
+                        "0.033754, 0.038908, 0.050658, 0.078559, 0.14891, 0.34312, 0.88310", \
+                        "0.033736, 0.038897, 0.050718, 0.078554, 0.14893, 0.34319, 0.88358", \
+                        "0.033736, 0.038822, 0.050719, 0.078573, 0.14882, 0.34317, 0.88352", \
+                        "0.033787, 0.038889, 0.050717, 0.078521, 0.14884, 0.34323, 0.88347");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028119, 0.029526, 0.033286, 0.043172, 0.069122, 0.13803, 0.32178", \
-                        "0.028066, 0.029463, 0.033229, 0.043112, 0.069066, 0.13798, 0.32173", \
-                        "0.028161, 0.029559, 0.033306, 0.043176, 0.069140, 0.13805, 0.32181", \
-                        "0.028965, 0.030352, 0.034063, 0.043895, 0.069864, 0.13883, 0.32261", \
-                        "0.032718, 0.034071, 0.037742, 0.047526, 0.073491, 0.14252, 0.32635", \
-                        "0.042609, 0.043904, 0.047480, 0.057163, 0.083061, 0.15210, 0.33601", \
-                        "0.063855, 0.065084, 0.068554, 0.078107, 0.10387, 0.17280, 0.35675");
+                    values ("0.025091, 0.026509, 0.030285, 0.040152, 0.066071, 0.13495, 0.31868", \
+                        "0.025036, 0.026456, 0.030228, 0.040100, 0.066025, 0.13490, 0.31863", \
+                        "0.025119, 0.026532, 0.030295, 0.040161, 0.066103, 0.13499, 0.31872", \
+                        "0.025882, 0.027279, 0.031002, 0.040841, 0.066801, 0.13573, 0.31949", \
+                        "0.029274, 0.030650, 0.034329, 0.044127, 0.070099, 0.13910, 0.32291", \
+                        "0.038000, 0.039323, 0.042936, 0.052650, 0.078556, 0.14761, 0.33149", \
+                        "0.055952, 0.057239, 0.060774, 0.070377, 0.096180, 0.16512, 0.34907");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041618, 0.040337, 0.036885, 0.027511, 0.0019999, -0.066692, -0.25037", \
-                        "0.041071, 0.039781, 0.036338, 0.026966, 0.0014558, -0.067232, -0.25092", \
-                        "0.040375, 0.039090, 0.035641, 0.026268, 0.00074420, -0.067953, -0.25163", \
-                        "0.039754, 0.038460, 0.035017, 0.025620, 0.00010808, -0.068587, -0.25225", \
-                        "0.039275, 0.038005, 0.034551, 0.025159, -0.00037763, -0.069076, -0.25275", \
-                        "0.038967, 0.037670, 0.034217, 0.024821, -0.00071288, -0.069406, -0.25309", \
-                        "0.041434, 0.040146, 0.036685, 0.027300, 0.0017554, -0.066924, -0.25059");
+                    values ("0.037440, 0.036157, 0.032706, 0.023317, -0.0022137, -0.070929, -0.25462", \
+                        "0.036958, 0.035672, 0.032222, 0.022838, -0.0027043, -0.071411, -0.25510", \
+                        "0.036336, 0.035055, 0.031598, 0.022210, -0.0033355, -0.072047, -0.25573", \
+                        "0.035754, 0.034467, 0.031007, 0.021609, -0.0039459, -0.072650, -0.25633", \
+                        "0.035321, 0.034024, 0.030568, 0.021159, -0.0044004, -0.073106, -0.25678", \
+                        "0.035021, 0.033725, 0.030265, 0.020858, -0.0046968, -0.073401, -0.25708", \
+                        "0.037348, 0.036065, 0.032597, 0.023188, -0.0023732, -0.071057, -0.25474");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.084309, 0.093656, 0.11623, 0.17066, 0.31034, 0.67997, 1.6660", \
-                        "0.091279, 0.10062, 0.12318, 0.17760, 0.31733, 0.68697, 1.6729", \
-                        "0.10798, 0.11730, 0.13983, 0.19417, 0.33394, 0.70359, 1.6896", \
-                        "0.14864, 0.15787, 0.18019, 0.23436, 0.37415, 0.74401, 1.7302", \
-                        "0.24655, 0.25580, 0.27793, 0.33180, 0.47155, 0.84164, 1.8281", \
-                        "0.46008, 0.47149, 0.49515, 0.54884, 0.68809, 1.0581, 2.0448", \
-                        "0.91939, 0.93459, 0.96258, 1.0170, 1.1556, 1.5252, 2.5118");
+                    values ("0.093564, 0.10360, 0.12772, 0.18576, 0.33604, 0.73415, 1.7964", \
+                        "0.10071, 0.11077, 0.13486, 0.19292, 0.34323, 0.74136, 1.8036", \
+                        "0.11755, 0.12756, 0.15159, 0.20965, 0.36001, 0.75823, 1.8204", \
+                        "0.15806, 0.16796, 0.19179, 0.24969, 0.40022, 0.79868, 1.8611", \
+                        "0.25569, 0.26550, 0.28910, 0.34674, 0.49731, 0.89605, 1.9587", \
+                        "0.46847, 0.47946, 0.50382, 0.56127, 0.71145, 1.1103, 2.1732", \
+                        "0.91561, 0.92966, 0.95714, 1.0148, 1.1644, 1.5630, 2.6260");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.43933, 0.44736, 0.46398, 0.49594, 0.55886, 0.70060, 1.0662", \
-                        "0.44356, 0.45162, 0.46824, 0.50025, 0.56312, 0.70489, 1.0705", \
-                        "0.45743, 0.46545, 0.48210, 0.51401, 0.57692, 0.71868, 1.0844", \
-                        "0.49627, 0.50428, 0.52090, 0.55284, 0.61573, 0.75749, 1.1231", \
-                        "0.59352, 0.60159, 0.61815, 0.65004, 0.71283, 0.85451, 1.2202", \
-                        "0.82415, 0.83215, 0.84878, 0.88060, 0.94345, 1.0850, 1.4506", \
-                        "1.3461, 1.3542, 1.3708, 1.4027, 1.4655, 1.6073, 1.9726");
+                    values ("0.42878, 0.43671, 0.45358, 0.48691, 0.55447, 0.71004, 1.1139", \
+                        "0.43323, 0.44114, 0.45802, 0.49137, 0.55891, 0.71448, 1.1184", \
+                        "0.44708, 0.45506, 0.47191, 0.50524, 0.57274, 0.72834, 1.1322", \
+                        "0.48576, 0.49370, 0.51058, 0.54385, 0.61136, 0.76692, 1.1708", \
+                        "0.58255, 0.59050, 0.60735, 0.64057, 0.70798, 0.86348, 1.2673", \
+                        "0.81214, 0.82012, 0.83695, 0.87021, 0.93764, 1.0931, 1.4968", \
+                        "1.3256, 1.3335, 1.3504, 1.3836, 1.4511, 1.6066, 2.0102");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031798, 0.041679, 0.067777, 0.13891, 0.33444, 0.86048, 2.2665", \
-                        "0.031821, 0.041633, 0.067797, 0.13889, 0.33447, 0.86042, 2.2665", \
-                        "0.031817, 0.041614, 0.067871, 0.13909, 0.33447, 0.86048, 2.2664", \
-                        "0.031813, 0.041708, 0.067787, 0.13905, 0.33443, 0.86038, 2.2665", \
-                        "0.034039, 0.043036, 0.068265, 0.13895, 0.33430, 0.86048, 2.2666", \
-                        "0.046310, 0.053423, 0.073925, 0.14009, 0.33462, 0.86057, 2.2666", \
-                        "0.063798, 0.070159, 0.085533, 0.14365, 0.33510, 0.86085, 2.2668");
+                    values ("0.037856, 0.048375, 0.076156, 0.15356, 0.36623, 0.93693, 2.4623", \
+                        "0.037870, 0.048373, 0.076199, 0.15355, 0.36623, 0.93703, 2.4625", \
+                        "0.037946, 0.048377, 0.076166, 0.15359, 0.36622, 0.93698, 2.4623", \
+                        "0.037902, 0.048382, 0.076197, 0.15362, 0.36603, 0.93686, 2.4624", \
+                        "0.039077, 0.049057, 0.076445, 0.15354, 0.36630, 0.93684, 2.4625", \
+                        "0.048743, 0.056909, 0.080333, 0.15434, 0.36636, 0.93712, 2.4623", \
+                        "0.064945, 0.071448, 0.089924, 0.15688, 0.36664, 0.93738, 2.4625");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030099, 0.035076, 0.046184, 0.071223, 0.13274, 0.30253, 0.77848", \
-                        "0.030054, 0.035073, 0.046186, 0.071229, 0.13273, 0.30252, 0.77840", \
-                        "0.030074, 0.035070, 0.046220, 0.071236, 0.13273, 0.30253, 0.77848", \
-                        "0.030087, 0.035045, 0.046185, 0.071241, 0.13274, 0.30253, 0.77850", \
-                        "0.030091, 0.035039, 0.046217, 0.071250, 0.13275, 0.30257, 0.77846", \
-                        "0.030076, 0.035065, 0.046219, 0.071254, 0.13275, 0.30250, 0.77846", \
-                        "0.030085, 0.035048, 0.046153, 0.071258, 0.13276, 0.30253, 0.77851");
+                    values ("0.033785, 0.038858, 0.050673, 0.078505, 0.14886, 0.34317, 0.88315", \
+                        "0.033790, 0.038874, 0.050681, 0.078559, 0.14882, 0.34315, 0.88295", \
+                        "0.033797, 0.038873, 0.050702, 0.078565, 0.14886, 0.34313, 0.88299", \
+                        "0.033754, 0.038908, 0.050658, 0.078559, 0.14891, 0.34312, 0.88310", \
+                        "0.033736, 0.038897, 0.050718, 0.078554, 0.14893, 0.34319, 0.88358", \
+                        "0.033736, 0.038822, 0.050719, 0.078573, 0.14882, 0.34317, 0.88352", \
+                        "0.033787, 0.038889, 0.050717, 0.078521, 0.14884, 0.34323, 0.88347");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v40") {
         area : 45.043;
         cell_leakage_power : 0.020995;
         leakage_power () {
-            value : 0.022224;
+            value : 0.022225;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045799;
-            rise_capacitance : 0.0045789;
-            fall_capacitance : 0.0045809;
+            capacitance : 0.0046209;
+            rise_capacitance : 0.0046210;
+            fall_capacitance : 0.0046209;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.11943;
+            max_capacitance : 0.10749;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060588, 0.069274, 0.091108, 0.14494, 0.28427, 0.65374, 1.6396", \
-                        "0.066864, 0.075549, 0.097333, 0.15116, 0.29053, 0.65998, 1.6459", \
-                        "0.081863, 0.090458, 0.11212, 0.16593, 0.30545, 0.67502, 1.6609", \
-                        "0.11691, 0.12540, 0.14682, 0.20057, 0.34026, 0.71009, 1.6961", \
-                        "0.18727, 0.19628, 0.21803, 0.27158, 0.41124, 0.78131, 1.7676", \
-                        "0.32800, 0.33890, 0.36213, 0.41581, 0.55527, 0.92546, 1.9120", \
-                        "0.62528, 0.63960, 0.66675, 0.72093, 0.85965, 1.2297, 2.2162");
+                    values ("0.068876, 0.078427, 0.10191, 0.15946, 0.30942, 0.70735, 1.7695", \
+                        "0.075168, 0.084722, 0.10819, 0.16578, 0.31573, 0.71375, 1.7759", \
+                        "0.090126, 0.099595, 0.12292, 0.18060, 0.33074, 0.72891, 1.7911", \
+                        "0.12515, 0.13451, 0.15767, 0.21529, 0.36573, 0.76420, 1.8266", \
+                        "0.19644, 0.20608, 0.22939, 0.28691, 0.43738, 0.83610, 1.8987", \
+                        "0.33803, 0.34876, 0.37288, 0.43037, 0.58081, 0.97967, 2.0425", \
+                        "0.62700, 0.64053, 0.66704, 0.72461, 0.87438, 1.2732, 2.3363");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.29908, 0.30711, 0.32379, 0.35571, 0.41855, 0.56027, 0.92581", \
-                        "0.30236, 0.31039, 0.32702, 0.35896, 0.42179, 0.56352, 0.92907", \
-                        "0.31526, 0.32326, 0.33986, 0.37177, 0.43461, 0.57633, 0.94200", \
-                        "0.35167, 0.35964, 0.37629, 0.40817, 0.47100, 0.61270, 0.97832", \
-                        "0.44127, 0.44929, 0.46590, 0.49774, 0.56056, 0.70222, 1.0678", \
-                        "0.63618, 0.64418, 0.66078, 0.69263, 0.75539, 0.89705, 1.2628", \
-                        "0.99681, 1.0049, 1.0215, 1.0534, 1.1164, 1.2583, 1.6239");
+                    values ("0.30150, 0.30946, 0.32637, 0.35970, 0.42720, 0.58270, 0.98662", \
+                        "0.30476, 0.31269, 0.32959, 0.36293, 0.43038, 0.58593, 0.98982", \
+                        "0.31729, 0.32522, 0.34207, 0.37538, 0.44285, 0.59840, 1.0023", \
+                        "0.35313, 0.36108, 0.37794, 0.41120, 0.47864, 0.63419, 1.0381", \
+                        "0.44202, 0.44996, 0.46680, 0.50005, 0.56748, 0.72303, 1.1269", \
+                        "0.63222, 0.64025, 0.65702, 0.69027, 0.75765, 0.91307, 1.3170", \
+                        "0.98185, 0.98980, 1.0067, 1.0400, 1.1076, 1.2635, 1.6672");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027520, 0.037978, 0.065366, 0.13791, 0.33420, 0.86025, 2.2665", \
-                        "0.027543, 0.037999, 0.065396, 0.13795, 0.33419, 0.86034, 2.2665", \
-                        "0.027529, 0.037978, 0.065386, 0.13802, 0.33411, 0.86033, 2.2664", \
-                        "0.028030, 0.038283, 0.065376, 0.13797, 0.33413, 0.86022, 2.2662", \
-                        "0.032437, 0.041562, 0.067032, 0.13829, 0.33423, 0.86038, 2.2665", \
-                        "0.043709, 0.051141, 0.072396, 0.13974, 0.33450, 0.86046, 2.2663", \
-                        "0.060343, 0.066750, 0.083029, 0.14279, 0.33519, 0.86096, 2.2667");
+                    values ("0.034015, 0.045076, 0.074172, 0.15286, 0.36606, 0.93684, 2.4621", \
+                        "0.033960, 0.045066, 0.074165, 0.15286, 0.36595, 0.93678, 2.4622", \
+                        "0.033981, 0.045024, 0.074158, 0.15285, 0.36602, 0.93678, 2.4624", \
+                        "0.034233, 0.045252, 0.074219, 0.15290, 0.36606, 0.93695, 2.4622", \
+                        "0.037839, 0.047907, 0.075521, 0.15316, 0.36612, 0.93689, 2.4624", \
+                        "0.046756, 0.055209, 0.079353, 0.15435, 0.36636, 0.93702, 2.4625", \
+                        "0.061402, 0.068232, 0.087520, 0.15631, 0.36680, 0.93722, 2.4625");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030004, 0.035031, 0.046111, 0.071154, 0.13270, 0.30253, 0.77838", \
-                        "0.030004, 0.035035, 0.046123, 0.071163, 0.13272, 0.30253, 0.77839", \
-                        "0.030020, 0.034976, 0.046085, 0.071186, 0.13271, 0.30250, 0.77851", \
-                        "0.030021, 0.035043, 0.046097, 0.071188, 0.13272, 0.30252, 0.77844", \
-                        "0.030019, 0.035013, 0.046155, 0.071200, 0.13273, 0.30253, 0.77842", \
-                        "0.030015, 0.035027, 0.046112, 0.071186, 0.13273, 0.30256, 0.77848", \
-                        "0.030073, 0.035095, 0.046274, 0.071397, 0.13300, 0.30296, 0.77859");
+                    values ("0.033738, 0.038846, 0.050642, 0.078482, 0.14887, 0.34333, 0.88307", \
+                        "0.033775, 0.038853, 0.050663, 0.078485, 0.14883, 0.34332, 0.88300", \
+                        "0.033766, 0.038899, 0.050682, 0.078513, 0.14885, 0.34316, 0.88331", \
+                        "0.033744, 0.038878, 0.050671, 0.078555, 0.14882, 0.34323, 0.88306", \
+                        "0.033759, 0.038839, 0.050663, 0.078552, 0.14884, 0.34315, 0.88307", \
+                        "0.033692, 0.038802, 0.050615, 0.078546, 0.14889, 0.34336, 0.88357", \
+                        "0.033875, 0.038993, 0.050874, 0.078749, 0.14932, 0.34387, 0.88362");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026040, 0.027493, 0.031295, 0.041170, 0.067058, 0.13593, 0.31965", \
-                        "0.026024, 0.027468, 0.031262, 0.041139, 0.067034, 0.13591, 0.31964", \
-                        "0.026202, 0.027638, 0.031407, 0.041276, 0.067209, 0.13611, 0.31986", \
-                        "0.027322, 0.028727, 0.032465, 0.042315, 0.068285, 0.13724, 0.32101", \
-                        "0.030828, 0.032197, 0.035888, 0.045686, 0.071654, 0.14067, 0.32449", \
-                        "0.039198, 0.040506, 0.044105, 0.053810, 0.079733, 0.14877, 0.33267", \
-                        "0.057881, 0.059122, 0.062606, 0.072181, 0.097983, 0.16694, 0.35088");
+                    values ("0.023143, 0.024601, 0.028399, 0.038229, 0.064090, 0.13293, 0.31664", \
+                        "0.023108, 0.024564, 0.028358, 0.038196, 0.064064, 0.13291, 0.31662", \
+                        "0.023280, 0.024717, 0.028491, 0.038343, 0.064250, 0.13311, 0.31683", \
+                        "0.024349, 0.025765, 0.029512, 0.039360, 0.065315, 0.13424, 0.31798", \
+                        "0.027608, 0.028995, 0.032694, 0.042499, 0.068467, 0.13746, 0.32126", \
+                        "0.035141, 0.036476, 0.040105, 0.049849, 0.075757, 0.14480, 0.32867", \
+                        "0.051061, 0.052351, 0.055903, 0.065530, 0.091352, 0.16033, 0.34426");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039830, 0.038539, 0.035103, 0.025736, 0.00021069, -0.068504, -0.25215", \
-                        "0.039047, 0.037761, 0.034322, 0.024959, -0.00058925, -0.069289, -0.25292", \
-                        "0.038249, 0.036967, 0.033526, 0.024144, -0.0013968, -0.070095, -0.25378", \
-                        "0.037652, 0.036369, 0.032917, 0.023533, -0.0020170, -0.070740, -0.25439", \
-                        "0.037259, 0.035970, 0.032515, 0.023130, -0.0024217, -0.071126, -0.25479", \
-                        "0.038455, 0.037166, 0.033713, 0.024319, -0.0012303, -0.069930, -0.25360", \
-                        "0.041480, 0.040187, 0.036737, 0.027330, 0.0017947, -0.066897, -0.25057");
+                    values ("0.036420, 0.035127, 0.031682, 0.022304, -0.0032495, -0.071965, -0.25565", \
+                        "0.035729, 0.034442, 0.030996, 0.021613, -0.0039496, -0.072663, -0.25635", \
+                        "0.034986, 0.033700, 0.030249, 0.020855, -0.0047108, -0.073424, -0.25710", \
+                        "0.034397, 0.033112, 0.029654, 0.020255, -0.0053117, -0.074022, -0.25770", \
+                        "0.034044, 0.032758, 0.029300, 0.019894, -0.0056789, -0.074385, -0.25806", \
+                        "0.035103, 0.033824, 0.030363, 0.020957, -0.0046204, -0.073325, -0.25700", \
+                        "0.037663, 0.036376, 0.032914, 0.023492, -0.0020654, -0.070767, -0.25444");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060588, 0.069274, 0.091108, 0.14494, 0.28427, 0.65374, 1.6396", \
-                        "0.066864, 0.075549, 0.097333, 0.15116, 0.29053, 0.65998, 1.6459", \
-                        "0.081863, 0.090458, 0.11212, 0.16593, 0.30545, 0.67502, 1.6609", \
-                        "0.11691, 0.12540, 0.14682, 0.20057, 0.34026, 0.71009, 1.6961", \
-                        "0.18727, 0.19628, 0.21803, 0.27158, 0.41124, 0.78131, 1.7676", \
-                        "0.32800, 0.33890, 0.36213, 0.41581, 0.55527, 0.92546, 1.9120", \
-                        "0.62528, 0.63960, 0.66675, 0.72093, 0.85965, 1.2297, 2.2162");
+                    values ("0.068876, 0.078427, 0.10191, 0.15946, 0.30942, 0.70735, 1.7695", \
+                        "0.075168, 0.084722, 0.10819, 0.16578, 0.31573, 0.71375, 1.7759", \
+                        "0.090126, 0.099595, 0.12292, 0.18060, 0.33074, 0.72891, 1.7911", \
+                        "0.12515, 0.13451, 0.15767, 0.21529, 0.36573, 0.76420, 1.8266", \
+                        "0.19644, 0.20608, 0.22939, 0.28691, 0.43738, 0.83610, 1.8987", \
+                        "0.33803, 0.34876, 0.37288, 0.43037, 0.58081, 0.97967, 2.0425", \
+                        "0.62700, 0.64053, 0.66704, 0.72461, 0.87438, 1.2732, 2.3363");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.29908, 0.30711, 0.32379, 0.35571, 0.41855, 0.56027, 0.92581", \
-                        "0.30236, 0.31039, 0.32702, 0.35896, 0.42179, 0.56352, 0.92907", \
-                        "0.31526, 0.32326, 0.33986, 0.37177, 0.43461, 0.57633, 0.94200", \
-                        "0.35167, 0.35964, 0.37629, 0.40817, 0.47100, 0.61270, 0.97832", \
-                        "0.44127, 0.44929, 0.46590, 0.49774, 0.56056, 0.70222, 1.0678", \
-                        "0.63618, 0.64418, 0.66078, 0.69263, 0.75539, 0.89705, 1.2628", \
-                        "0.99681, 1.0049, 1.0215, 1.0534, 1.1164, 1.2583, 1.6239");
+                    values ("0.30150, 0.30946, 0.32637, 0.35970, 0.42720, 0.58270, 0.98662", \
+                        "0.30476, 0.31269, 0.32959, 0.36293, 0.43038, 0.58593, 0.98982", \
+                        "0.31729, 0.32522, 0.34207, 0.37538, 0.44285, 0.59840, 1.0023", \
+                        "0.35313, 0.36108, 0.37794, 0.41120, 0.47864, 0.63419, 1.0381", \
+                        "0.44202, 0.44996, 0.46680, 0.50005, 0.56748, 0.72303, 1.1269", \
+                        "0.63222, 0.64025, 0.65702, 0.69027, 0.75765, 0.91307, 1.3170", \
+                        "0.98185, 0.98980, 1.0067, 1.0400, 1.1076, 1.2635, 1.6672");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027520, 0.037978, 0.065366, 0.13791, 0.33420, 0.86025, 2.2665", \
-                        "0.027543, 0.037999, 0.065396, 0.13795, 0.33419, 0.86034, 2.2665", \
-                        "0.027529, 0.037978, 0.065386, 0.13802, 0.33411, 0.86033, 2.2664", \
-                        "0.028030, 0.038283, 0.065376, 0.13797, 0.33413, 0.86022, 2.2662", \
-                        "0.032437, 0.041562, 0.067032, 0.13829, 0.33423, 0.86038, 2.2665", \
-                        "0.043709, 0.051141, 0.072396, 0.13974, 0.33450, 0.86046, 2.2663", \
-                        "0.060343, 0.066750, 0.083029, 0.14279, 0.33519, 0.86096, 2.2667");
+                    values ("0.034015, 0.045076, 0.074172, 0.15286, 0.36606, 0.93684, 2.4621", \
+                        "0.033960, 0.045066, 0.074165, 0.15286, 0.36595, 0.93678, 2.4622", \
+                        "0.033981, 0.045024, 0.074158, 0.15285, 0.36602, 0.93678, 2.4624", \
+                        "0.034233, 0.045252, 0.074219, 0.15290, 0.36606, 0.93695, 2.4622", \
+                        "0.037839, 0.047907, 0.075521, 0.15316, 0.36612, 0.93689, 2.4624", \
+                        "0.046756, 0.055209, 0.079353, 0.15435, 0.36636, 0.93702, 2.4625", \
+                        "0.061402, 0.068232, 0.087520, 0.15631, 0.36680, 0.93722, 2.4625");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.030004, 0.035031, 0.046111, 0.071154, 0.13270, 0.30253, 0.77838", \
-                        "0.030004, 0.035035, 0.046123, 0.071163, 0.13272, 0.30253, 0.77839", \
-                        "0.030020, 0.034976, 0.046085, 0.071186, 0.13271, 0.30250, 0.77851", \
-                        "0.030021, 0.035043, 0.046097, 0.071188, 0.13272, 0.30252, 0.77844", \
-                        "0.030019, 0.035013, 0.046155, 0.071200, 0.13273, 0.30253, 0.77842", \
-                        "0.030015, 0.035027, 0.046112, 0.071186, 0.13273, 0.30256, 0.77848", \
-                        "0.030073, 0.035095, 0.046274, 0.071397, 0.13300, 0.30296, 0.77859");
+                    values ("0.033738, 0.038846, 0.050642, 0.078482, 0.14887, 0.34333, 0.88307", \
+                        "0.033775, 0.038853, 0.050663, 0.078485, 0.14883, 0.34332, 0.88300", \
+                        "0.033766, 0.038899, 0.050682, 0.078513, 0.14885, 0.34316, 0.88331", \
+                        "0.033744, 0.038878, 0.050671, 0.078555, 0.14882, 0.34323, 0.88306", \
+                        "0.033759, 0.038839, 0.050663, 0.078552, 0.14884, 0.34315, 0.88307", \
+                        "0.033692, 0.038802, 0.050615, 0.078546, 0.14889, 0.34336, 0.88357", \
+                        "0.033875, 0.038993, 0.050874, 0.078749, 0.14932, 0.34387, 0.88362");
                 }
             }
         }

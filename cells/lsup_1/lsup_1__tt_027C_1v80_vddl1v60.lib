@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046562;
-            rise_capacitance : 0.0046565;
-            fall_capacitance : 0.0046560;
+            capacitance : 0.0046991;
+            rise_capacitance : 0.0046989;
+            fall_capacitance : 0.0046993;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.11943;
+            max_capacitance : 0.10747;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051258, 0.059801, 0.081320, 0.13482, 0.27391, 0.64322, 1.6291", \
-                        "0.056868, 0.065361, 0.086809, 0.14037, 0.27948, 0.64890, 1.6347", \
-                        "0.070017, 0.078418, 0.099778, 0.15339, 0.29274, 0.66236, 1.6482", \
-                        "0.096399, 0.10482, 0.12603, 0.17957, 0.31920, 0.68897, 1.6751", \
-                        "0.14263, 0.15148, 0.17307, 0.22673, 0.36642, 0.73646, 1.7227", \
-                        "0.22827, 0.23883, 0.26173, 0.31540, 0.45498, 0.82531, 1.8118", \
-                        "0.40187, 0.41579, 0.44213, 0.49616, 0.63498, 1.0051, 1.9919");
+                    values ("0.059542, 0.068992, 0.092136, 0.14934, 0.29908, 0.69706, 1.7591", \
+                        "0.065136, 0.074533, 0.097669, 0.15499, 0.30478, 0.70276, 1.7649", \
+                        "0.078185, 0.087475, 0.11055, 0.16806, 0.31820, 0.71626, 1.7785", \
+                        "0.10465, 0.11394, 0.13690, 0.19445, 0.34487, 0.74324, 1.8055", \
+                        "0.15169, 0.16125, 0.18451, 0.24220, 0.39273, 0.79141, 1.8539", \
+                        "0.23907, 0.24959, 0.27356, 0.33107, 0.48171, 0.88069, 1.9434", \
+                        "0.40890, 0.42178, 0.44776, 0.50525, 0.65516, 1.0541, 2.1174");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.25167, 0.25969, 0.27636, 0.30829, 0.37110, 0.51280, 0.87838", \
-                        "0.25377, 0.26178, 0.27838, 0.31032, 0.37312, 0.51483, 0.88039", \
-                        "0.26527, 0.27329, 0.28991, 0.32180, 0.38459, 0.52634, 0.89200", \
-                        "0.29864, 0.30668, 0.32327, 0.35512, 0.41794, 0.55967, 0.92532", \
-                        "0.37527, 0.38328, 0.39988, 0.43174, 0.49454, 0.63629, 1.0019", \
-                        "0.51250, 0.52056, 0.53725, 0.56924, 0.63208, 0.77383, 1.1395", \
-                        "0.74719, 0.75518, 0.77182, 0.80373, 0.86670, 1.0087, 1.3750");
+                    values ("0.25805, 0.26606, 0.28296, 0.31629, 0.38376, 0.53927, 0.94320", \
+                        "0.25987, 0.26788, 0.28475, 0.31809, 0.38555, 0.54112, 0.94501", \
+                        "0.27089, 0.27885, 0.29570, 0.32898, 0.39642, 0.55196, 0.95575", \
+                        "0.30360, 0.31154, 0.32839, 0.36164, 0.42909, 0.58464, 0.98857", \
+                        "0.37840, 0.38638, 0.40321, 0.43642, 0.50387, 0.65942, 1.0634", \
+                        "0.51096, 0.51898, 0.53593, 0.56932, 0.63675, 0.79232, 1.1963", \
+                        "0.73667, 0.74465, 0.76155, 0.79490, 0.86255, 1.0185, 1.4233");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026369, 0.037020, 0.064603, 0.13765, 0.33407, 0.86029, 2.2664", \
-                        "0.026414, 0.037024, 0.064576, 0.13765, 0.33394, 0.86029, 2.2664", \
-                        "0.026486, 0.037018, 0.064628, 0.13761, 0.33390, 0.86023, 2.2664", \
-                        "0.027565, 0.037731, 0.064861, 0.13761, 0.33408, 0.86020, 2.2664", \
-                        "0.031166, 0.040664, 0.066601, 0.13825, 0.33405, 0.86033, 2.2665", \
-                        "0.041457, 0.049035, 0.071261, 0.13942, 0.33462, 0.86055, 2.2665", \
-                        "0.057960, 0.064391, 0.081262, 0.14220, 0.33500, 0.86111, 2.2664");
+                    values ("0.032945, 0.044112, 0.073497, 0.15261, 0.36580, 0.93669, 2.4620", \
+                        "0.032953, 0.044105, 0.073446, 0.15251, 0.36572, 0.93666, 2.4622", \
+                        "0.032889, 0.044164, 0.073387, 0.15259, 0.36594, 0.93679, 2.4623", \
+                        "0.033912, 0.044832, 0.073731, 0.15253, 0.36573, 0.93670, 2.4622", \
+                        "0.036978, 0.047257, 0.075329, 0.15325, 0.36611, 0.93688, 2.4623", \
+                        "0.045336, 0.053905, 0.078630, 0.15404, 0.36663, 0.93714, 2.4624", \
+                        "0.059125, 0.065637, 0.085994, 0.15586, 0.36690, 0.93765, 2.4624");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029994, 0.034986, 0.046063, 0.071136, 0.13268, 0.30253, 0.77840", \
-                        "0.030000, 0.035003, 0.046102, 0.071146, 0.13270, 0.30251, 0.77835", \
-                        "0.029918, 0.035000, 0.046106, 0.071164, 0.13270, 0.30251, 0.77851", \
-                        "0.029918, 0.035001, 0.046104, 0.071161, 0.13271, 0.30249, 0.77848", \
-                        "0.029986, 0.034997, 0.046102, 0.071185, 0.13271, 0.30253, 0.77845", \
-                        "0.030200, 0.035272, 0.046399, 0.071456, 0.13288, 0.30254, 0.77851", \
-                        "0.030099, 0.035107, 0.046278, 0.071407, 0.13307, 0.30329, 0.77919");
+                    values ("0.033735, 0.038860, 0.050694, 0.078478, 0.14884, 0.34326, 0.88316", \
+                        "0.033725, 0.038874, 0.050635, 0.078492, 0.14885, 0.34327, 0.88300", \
+                        "0.033774, 0.038825, 0.050695, 0.078524, 0.14889, 0.34316, 0.88342", \
+                        "0.033770, 0.038809, 0.050651, 0.078548, 0.14888, 0.34315, 0.88310", \
+                        "0.033711, 0.038871, 0.050649, 0.078554, 0.14884, 0.34334, 0.88307", \
+                        "0.034039, 0.039173, 0.051071, 0.078825, 0.14901, 0.34323, 0.88313", \
+                        "0.033889, 0.039008, 0.050936, 0.078820, 0.14933, 0.34420, 0.88448");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025256, 0.026720, 0.030527, 0.040366, 0.066217, 0.13508, 0.31879", \
-                        "0.025233, 0.026691, 0.030480, 0.040328, 0.066208, 0.13507, 0.31874", \
-                        "0.025378, 0.026817, 0.030586, 0.040458, 0.066382, 0.13527, 0.31903", \
-                        "0.026352, 0.027761, 0.031504, 0.041364, 0.067327, 0.13627, 0.32004", \
-                        "0.029287, 0.030669, 0.034356, 0.044168, 0.070137, 0.13915, 0.32296", \
-                        "0.036442, 0.037768, 0.041382, 0.051122, 0.077042, 0.14609, 0.32995", \
-                        "0.053041, 0.054296, 0.057793, 0.067395, 0.093214, 0.16220, 0.34613");
+                    values ("0.022406, 0.023870, 0.027657, 0.037452, 0.063284, 0.13211, 0.31581", \
+                        "0.022364, 0.023820, 0.027607, 0.037418, 0.063262, 0.13209, 0.31580", \
+                        "0.022525, 0.023961, 0.027738, 0.037585, 0.063480, 0.13234, 0.31605", \
+                        "0.023475, 0.024896, 0.028636, 0.038489, 0.064441, 0.13335, 0.31710", \
+                        "0.026207, 0.027601, 0.031299, 0.041110, 0.067082, 0.13606, 0.31985", \
+                        "0.032764, 0.034109, 0.037755, 0.047504, 0.073434, 0.14247, 0.32632", \
+                        "0.047251, 0.048549, 0.052110, 0.061751, 0.087605, 0.15659, 0.34051");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041565, 0.040293, 0.036860, 0.027507, 0.0019676, -0.066762, -0.25056", \
-                        "0.040535, 0.039250, 0.035817, 0.026449, 0.00089955, -0.067809, -0.25158", \
-                        "0.039645, 0.038361, 0.034928, 0.025540, -0.0000062120, -0.068725, -0.25246", \
-                        "0.039002, 0.037722, 0.034275, 0.024883, -0.00066500, -0.069375, -0.25307", \
-                        "0.039183, 0.037898, 0.034452, 0.025055, -0.00049020, -0.069191, -0.25285", \
-                        "0.040375, 0.039090, 0.035637, 0.026234, 0.00068280, -0.068016, -0.25167", \
-                        "0.043135, 0.041842, 0.038385, 0.028979, 0.0034357, -0.065271, -0.24893");
+                    values ("0.038345, 0.037071, 0.033625, 0.024246, -0.0013151, -0.070038, -0.25372", \
+                        "0.037419, 0.036143, 0.032696, 0.023308, -0.0022553, -0.070974, -0.25465", \
+                        "0.036557, 0.035276, 0.031822, 0.022424, -0.0031467, -0.071861, -0.25554", \
+                        "0.035928, 0.034645, 0.031190, 0.021784, -0.0037885, -0.072503, -0.25618", \
+                        "0.036111, 0.034826, 0.031370, 0.021957, -0.0036169, -0.072319, -0.25599", \
+                        "0.037081, 0.035797, 0.032337, 0.022925, -0.0026567, -0.071360, -0.25502", \
+                        "0.039396, 0.038106, 0.034640, 0.025225, -0.00034950, -0.069051, -0.25272");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051258, 0.059801, 0.081320, 0.13482, 0.27391, 0.64322, 1.6291", \
-                        "0.056868, 0.065361, 0.086809, 0.14037, 0.27948, 0.64890, 1.6347", \
-                        "0.070017, 0.078418, 0.099778, 0.15339, 0.29274, 0.66236, 1.6482", \
-                        "0.096399, 0.10482, 0.12603, 0.17957, 0.31920, 0.68897, 1.6751", \
-                        "0.14263, 0.15148, 0.17307, 0.22673, 0.36642, 0.73646, 1.7227", \
-                        "0.22827, 0.23883, 0.26173, 0.31540, 0.45498, 0.82531, 1.8118", \
-                        "0.40187, 0.41579, 0.44213, 0.49616, 0.63498, 1.0051, 1.9919");
+                    values ("0.059542, 0.068992, 0.092136, 0.14934, 0.29908, 0.69706, 1.7591", \
+                        "0.065136, 0.074533, 0.097669, 0.15499, 0.30478, 0.70276, 1.7649", \
+                        "0.078185, 0.087475, 0.11055, 0.16806, 0.31820, 0.71626, 1.7785", \
+                        "0.10465, 0.11394, 0.13690, 0.19445, 0.34487, 0.74324, 1.8055", \
+                        "0.15169, 0.16125, 0.18451, 0.24220, 0.39273, 0.79141, 1.8539", \
+                        "0.23907, 0.24959, 0.27356, 0.33107, 0.48171, 0.88069, 1.9434", \
+                        "0.40890, 0.42178, 0.44776, 0.50525, 0.65516, 1.0541, 2.1174");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.25167, 0.25969, 0.27636, 0.30829, 0.37110, 0.51280, 0.87838", \
-                        "0.25377, 0.26178, 0.27838, 0.31032, 0.37312, 0.51483, 0.88039", \
-                        "0.26527, 0.27329, 0.28991, 0.32180, 0.38459, 0.52634, 0.89200", \
-                        "0.29864, 0.30668, 0.32327, 0.35512, 0.41794, 0.55967, 0.92532", \
-                        "0.37527, 0.38328, 0.39988, 0.43174, 0.49454, 0.63629, 1.0019", \
-                        "0.51250, 0.52056, 0.53725, 0.56924, 0.63208, 0.77383, 1.1395", \
-                        "0.74719, 0.75518, 0.77182, 0.80373, 0.86670, 1.0087, 1.3750");
+                    values ("0.25805, 0.26606, 0.28296, 0.31629, 0.38376, 0.53927, 0.94320", \
+                        "0.25987, 0.26788, 0.28475, 0.31809, 0.38555, 0.54112, 0.94501", \
+                        "0.27089, 0.27885, 0.29570, 0.32898, 0.39642, 0.55196, 0.95575", \
+                        "0.30360, 0.31154, 0.32839, 0.36164, 0.42909, 0.58464, 0.98857", \
+                        "0.37840, 0.38638, 0.40321, 0.43642, 0.50387, 0.65942, 1.0634", \
+                        "0.51096, 0.51898, 0.53593, 0.56932, 0.63675, 0.79232, 1.1963", \
+                        "0.73667, 0.74465, 0.76155, 0.79490, 0.86255, 1.0185, 1.4233");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026369, 0.037020, 0.064603, 0.13765, 0.33407, 0.86029, 2.2664", \
-                        "0.026414, 0.037024, 0.064576, 0.13765, 0.33394, 0.86029, 2.2664", \
-                        "0.026486, 0.037018, 0.064628, 0.13761, 0.33390, 0.86023, 2.2664", \
-                        "0.027565, 0.037731, 0.064861, 0.13761, 0.33408, 0.86020, 2.2664", \
-                        "0.031166, 0.040664, 0.066601, 0.13825, 0.33405, 0.86033, 2.2665", \
-                        "0.041457, 0.049035, 0.071261, 0.13942, 0.33462, 0.86055, 2.2665", \
-                        "0.057960, 0.064391, 0.081262, 0.14220, 0.33500, 0.86111, 2.2664");
+                    values ("0.032945, 0.044112, 0.073497, 0.15261, 0.36580, 0.93669, 2.4620", \
+                        "0.032953, 0.044105, 0.073446, 0.15251, 0.36572, 0.93666, 2.4622", \
+                        "0.032889, 0.044164, 0.073387, 0.15259, 0.36594, 0.93679, 2.4623", \
+                        "0.033912, 0.044832, 0.073731, 0.15253, 0.36573, 0.93670, 2.4622", \
+                        "0.036978, 0.047257, 0.075329, 0.15325, 0.36611, 0.93688, 2.4623", \
+                        "0.045336, 0.053905, 0.078630, 0.15404, 0.36663, 0.93714, 2.4624", \
+                        "0.059125, 0.065637, 0.085994, 0.15586, 0.36690, 0.93765, 2.4624");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029994, 0.034986, 0.046063, 0.071136, 0.13268, 0.30253, 0.77840", \
-                        "0.030000, 0.035003, 0.046102, 0.071146, 0.13270, 0.30251, 0.77835", \
-                        "0.029918, 0.035000, 0.046106, 0.071164, 0.13270, 0.30251, 0.77851", \
-                        "0.029918, 0.035001, 0.046104, 0.071161, 0.13271, 0.30249, 0.77848", \
-                        "0.029986, 0.034997, 0.046102, 0.071185, 0.13271, 0.30253, 0.77845", \
-                        "0.030200, 0.035272, 0.046399, 0.071456, 0.13288, 0.30254, 0.77851", \
-                        "0.030099, 0.035107, 0.046278, 0.071407, 0.13307, 0.30329, 0.77919");
+                    values ("0.033735, 0.038860, 0.050694, 0.078478, 0.14884, 0.34326, 0.88316", \
+                        "0.033725, 0.038874, 0.050635, 0.078492, 0.14885, 0.34327, 0.88300", \
+                        "0.033774, 0.038825, 0.050695, 0.078524, 0.14889, 0.34316, 0.88342", \
+                        "0.033770, 0.038809, 0.050651, 0.078548, 0.14888, 0.34315, 0.88310", \
+                        "0.033711, 0.038871, 0.050649, 0.078554, 0.14884, 0.34334, 0.88307", \
+                        "0.034039, 0.039173, 0.051071, 0.078825, 0.14901, 0.34323, 0.88313", \
+                        "0.033889, 0.039008, 0.050936, 0.078820, 0.14933, 0.34420, 0.88448");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v80") {
         area : 45.043;
         cell_leakage_power : 0.023644;
         leakage_power () {
-            value : 0.023614;
+            value : 0.023615;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047211;
-            rise_capacitance : 0.0047203;
-            fall_capacitance : 0.0047218;
+            capacitance : 0.0047632;
+            rise_capacitance : 0.0047633;
+            fall_capacitance : 0.0047632;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.11943;
+            max_capacitance : 0.10745;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046345, 0.054822, 0.076128, 0.12942, 0.26838, 0.63768, 1.6235", \
-                        "0.051303, 0.059709, 0.080982, 0.13437, 0.27348, 0.64286, 1.6287", \
-                        "0.062199, 0.070495, 0.091711, 0.14522, 0.28453, 0.65406, 1.6399", \
-                        "0.080259, 0.088654, 0.10993, 0.16337, 0.30296, 0.67272, 1.6588", \
-                        "0.10777, 0.11650, 0.13801, 0.19169, 0.33149, 0.70153, 1.6877", \
-                        "0.15036, 0.16050, 0.18306, 0.23671, 0.37639, 0.74683, 1.7332", \
-                        "0.22245, 0.23607, 0.26207, 0.31602, 0.45504, 0.82527, 1.8122");
+                    values ("0.054851, 0.064212, 0.087134, 0.14419, 0.29387, 0.69171, 1.7538", \
+                        "0.059751, 0.069068, 0.092024, 0.14920, 0.29900, 0.69686, 1.7590", \
+                        "0.070465, 0.079680, 0.10263, 0.16005, 0.31008, 0.70818, 1.7704", \
+                        "0.088559, 0.097866, 0.12096, 0.17843, 0.32876, 0.72709, 1.7894", \
+                        "0.11673, 0.12624, 0.14949, 0.20723, 0.35794, 0.75652, 1.8190", \
+                        "0.16120, 0.17155, 0.19537, 0.25287, 0.40360, 0.80275, 1.8655", \
+                        "0.23468, 0.24741, 0.27315, 0.33066, 0.48070, 0.87978, 1.9432");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22987, 0.23791, 0.25455, 0.28648, 0.34930, 0.49100, 0.85658", \
-                        "0.23083, 0.23882, 0.25545, 0.28736, 0.35015, 0.49186, 0.85751", \
-                        "0.24103, 0.24902, 0.26563, 0.29749, 0.36028, 0.50201, 0.86762", \
-                        "0.27082, 0.27884, 0.29544, 0.32729, 0.39007, 0.53181, 0.89749", \
-                        "0.32879, 0.33678, 0.35337, 0.38521, 0.44799, 0.58974, 0.95541", \
-                        "0.42327, 0.43133, 0.44803, 0.48010, 0.54331, 0.68537, 1.0509", \
-                        "0.58208, 0.59009, 0.60672, 0.63869, 0.70171, 0.84389, 1.2107");
+                    values ("0.23822, 0.24619, 0.26315, 0.29648, 0.36394, 0.51948, 0.92325", \
+                        "0.23875, 0.24674, 0.26361, 0.29693, 0.36439, 0.51994, 0.92387", \
+                        "0.24820, 0.25615, 0.27301, 0.30629, 0.37372, 0.52924, 0.93321", \
+                        "0.27731, 0.28527, 0.30209, 0.33535, 0.40276, 0.55831, 0.96226", \
+                        "0.33319, 0.34109, 0.35791, 0.39113, 0.45855, 0.61412, 1.0180", \
+                        "0.42419, 0.43222, 0.44918, 0.48265, 0.55061, 0.70642, 1.1103", \
+                        "0.57802, 0.58603, 0.60297, 0.63635, 0.70407, 0.86027, 1.2656");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025958, 0.036567, 0.064173, 0.13736, 0.33399, 0.86017, 2.2663", \
-                        "0.025977, 0.036578, 0.064256, 0.13733, 0.33387, 0.86013, 2.2661", \
-                        "0.026095, 0.036625, 0.064252, 0.13736, 0.33370, 0.86024, 2.2662", \
-                        "0.027280, 0.037601, 0.064680, 0.13729, 0.33397, 0.86005, 2.2664", \
-                        "0.030212, 0.039879, 0.066202, 0.13817, 0.33425, 0.86009, 2.2661", \
-                        "0.038989, 0.047120, 0.070102, 0.13938, 0.33458, 0.86055, 2.2662", \
-                        "0.056662, 0.063045, 0.080241, 0.14175, 0.33488, 0.86107, 2.2665");
+                    values ("0.032493, 0.043739, 0.073163, 0.15242, 0.36592, 0.93681, 2.4623", \
+                        "0.032513, 0.043721, 0.073177, 0.15243, 0.36590, 0.93676, 2.4621", \
+                        "0.032510, 0.043732, 0.073138, 0.15242, 0.36577, 0.93684, 2.4623", \
+                        "0.033833, 0.044835, 0.073751, 0.15248, 0.36589, 0.93687, 2.4620", \
+                        "0.036352, 0.046820, 0.075109, 0.15323, 0.36601, 0.93681, 2.4623", \
+                        "0.043805, 0.052623, 0.077970, 0.15406, 0.36667, 0.93727, 2.4622", \
+                        "0.058063, 0.065054, 0.085201, 0.15543, 0.36654, 0.93787, 2.4627");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029973, 0.034974, 0.046054, 0.071129, 0.13268, 0.30249, 0.77839", \
-                        "0.029976, 0.034962, 0.046075, 0.071147, 0.13270, 0.30253, 0.77849", \
-                        "0.029981, 0.034941, 0.046072, 0.071161, 0.13271, 0.30249, 0.77840", \
-                        "0.029970, 0.034932, 0.046043, 0.071164, 0.13271, 0.30249, 0.77851", \
-                        "0.029971, 0.034984, 0.046103, 0.071181, 0.13270, 0.30250, 0.77845", \
-                        "0.030229, 0.035286, 0.046479, 0.071713, 0.13344, 0.30285, 0.77846", \
-                        "0.030109, 0.035165, 0.046308, 0.071466, 0.13319, 0.30350, 0.77978");
+                    values ("0.033803, 0.038892, 0.050697, 0.078529, 0.14884, 0.34316, 0.88348", \
+                        "0.033773, 0.038840, 0.050678, 0.078539, 0.14888, 0.34317, 0.88308", \
+                        "0.033778, 0.038798, 0.050663, 0.078556, 0.14886, 0.34335, 0.88315", \
+                        "0.033763, 0.038822, 0.050665, 0.078527, 0.14888, 0.34316, 0.88312", \
+                        "0.033708, 0.038839, 0.050599, 0.078494, 0.14887, 0.34317, 0.88355", \
+                        "0.034121, 0.039220, 0.051098, 0.079229, 0.14974, 0.34364, 0.88360", \
+                        "0.033990, 0.039110, 0.050998, 0.078972, 0.14952, 0.34436, 0.88516");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024840, 0.026310, 0.030108, 0.039927, 0.065755, 0.13459, 0.31831", \
-                        "0.024768, 0.026228, 0.030013, 0.039854, 0.065726, 0.13457, 0.31833", \
-                        "0.024779, 0.026216, 0.029994, 0.039861, 0.065772, 0.13466, 0.31843", \
-                        "0.025547, 0.026964, 0.030705, 0.040561, 0.066520, 0.13547, 0.31920", \
-                        "0.028125, 0.029505, 0.033206, 0.043024, 0.068992, 0.13799, 0.32179", \
-                        "0.034544, 0.035878, 0.039503, 0.049252, 0.075181, 0.14422, 0.32807", \
-                        "0.049694, 0.050945, 0.054470, 0.064088, 0.089942, 0.15894, 0.34286");
+                    values ("0.021999, 0.023465, 0.027240, 0.037010, 0.062823, 0.13164, 0.31534", \
+                        "0.021911, 0.023367, 0.027148, 0.036946, 0.062780, 0.13160, 0.31531", \
+                        "0.021975, 0.023416, 0.027200, 0.037041, 0.062924, 0.13178, 0.31549", \
+                        "0.022743, 0.024159, 0.027907, 0.037760, 0.063703, 0.13261, 0.31635", \
+                        "0.025151, 0.026540, 0.030249, 0.040073, 0.066039, 0.13501, 0.31879", \
+                        "0.031133, 0.032490, 0.036130, 0.045890, 0.071819, 0.14084, 0.32469", \
+                        "0.044982, 0.046283, 0.049853, 0.059517, 0.085383, 0.15439, 0.33831");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.044474, 0.043209, 0.039785, 0.030422, 0.0048946, -0.063844, -0.24735", \
-                        "0.043208, 0.041931, 0.038508, 0.029114, 0.0035707, -0.065141, -0.24901", \
-                        "0.042230, 0.040942, 0.037501, 0.028118, 0.0025608, -0.066146, -0.24983", \
-                        "0.041745, 0.040460, 0.037016, 0.027624, 0.0020592, -0.066642, -0.25034", \
-                        "0.042147, 0.040866, 0.037412, 0.028021, 0.0024564, -0.066233, -0.24991", \
-                        "0.043468, 0.042183, 0.038724, 0.029323, 0.0037566, -0.064939, -0.24858", \
-                        "0.046561, 0.045276, 0.041823, 0.032416, 0.0068379, -0.061856, -0.24548");
+                    values ("0.041326, 0.040049, 0.036613, 0.027234, 0.0016666, -0.067053, -0.25073", \
+                        "0.040167, 0.038886, 0.035447, 0.026054, 0.00048550, -0.068232, -0.25191", \
+                        "0.039186, 0.037901, 0.034452, 0.025055, -0.00052477, -0.069239, -0.25291", \
+                        "0.038727, 0.037441, 0.033987, 0.024578, -0.0010025, -0.069716, -0.25339", \
+                        "0.039050, 0.037765, 0.034312, 0.024894, -0.00068681, -0.069391, -0.25306", \
+                        "0.040154, 0.038866, 0.035402, 0.025985, 0.00039908, -0.068293, -0.25195", \
+                        "0.042900, 0.041611, 0.038147, 0.028721, 0.0031362, -0.065566, -0.24921");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_027C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046345, 0.054822, 0.076128, 0.12942, 0.26838, 0.63768, 1.6235", \
-                        "0.051303, 0.059709, 0.080982, 0.13437, 0.27348, 0.64286, 1.6287", \
-                        "0.062199, 0.070495, 0.091711, 0.14522, 0.28453, 0.65406, 1.6399", \
-                        "0.080259, 0.088654, 0.10993, 0.16337, 0.30296, 0.67272, 1.6588", \
-                        "0.10777, 0.11650, 0.13801, 0.19169, 0.33149, 0.70153, 1.6877", \
-                        "0.15036, 0.16050, 0.18306, 0.23671, 0.37639, 0.74683, 1.7332", \
-                        "0.22245, 0.23607, 0.26207, 0.31602, 0.45504, 0.82527, 1.8122");
+                    values ("0.054851, 0.064212, 0.087134, 0.14419, 0.29387, 0.69171, 1.7538", \
+                        "0.059751, 0.069068, 0.092024, 0.14920, 0.29900, 0.69686, 1.7590", \
+                        "0.070465, 0.079680, 0.10263, 0.16005, 0.31008, 0.70818, 1.7704", \
+                        "0.088559, 0.097866, 0.12096, 0.17843, 0.32876, 0.72709, 1.7894", \
+                        "0.11673, 0.12624, 0.14949, 0.20723, 0.35794, 0.75652, 1.8190", \
+                        "0.16120, 0.17155, 0.19537, 0.25287, 0.40360, 0.80275, 1.8655", \
+                        "0.23468, 0.24741, 0.27315, 0.33066, 0.48070, 0.87978, 1.9432");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22987, 0.23791, 0.25455, 0.28648, 0.34930, 0.49100, 0.85658", \
-                        "0.23083, 0.23882, 0.25545, 0.28736, 0.35015, 0.49186, 0.85751", \
-                        "0.24103, 0.24902, 0.26563, 0.29749, 0.36028, 0.50201, 0.86762", \
-                        "0.27082, 0.27884, 0.29544, 0.32729, 0.39007, 0.53181, 0.89749", \
-                        "0.32879, 0.33678, 0.35337, 0.38521, 0.44799, 0.58974, 0.95541", \
-                        "0.42327, 0.43133, 0.44803, 0.48010, 0.54331, 0.68537, 1.0509", \
-                        "0.58208, 0.59009, 0.60672, 0.63869, 0.70171, 0.84389, 1.2107");
+                    values ("0.23822, 0.24619, 0.26315, 0.29648, 0.36394, 0.51948, 0.92325", \
+                        "0.23875, 0.24674, 0.26361, 0.29693, 0.36439, 0.51994, 0.92387", \
+                        "0.24820, 0.25615, 0.27301, 0.30629, 0.37372, 0.52924, 0.93321", \
+                        "0.27731, 0.28527, 0.30209, 0.33535, 0.40276, 0.55831, 0.96226", \
+                        "0.33319, 0.34109, 0.35791, 0.39113, 0.45855, 0.61412, 1.0180", \
+                        "0.42419, 0.43222, 0.44918, 0.48265, 0.55061, 0.70642, 1.1103", \
+                        "0.57802, 0.58603, 0.60297, 0.63635, 0.70407, 0.86027, 1.2656");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025958, 0.036567, 0.064173, 0.13736, 0.33399, 0.86017, 2.2663", \
-                        "0.025977, 0.036578, 0.064256, 0.13733, 0.33387, 0.86013, 2.2661", \
-                        "0.026095, 0.036625, 0.064252, 0.13736, 0.33370, 0.86024, 2.2662", \
-                        "0.027280, 0.037601, 0.064680, 0.13729, 0.33397, 0.86005, 2.2664", \
-                        "0.030212, 0.039879, 0.066202, 0.13817, 0.33425, 0.86009, 2.2661", \
-                        "0.038989, 0.047120, 0.070102, 0.13938, 0.33458, 0.86055, 2.2662", \
-                        "0.056662, 0.063045, 0.080241, 0.14175, 0.33488, 0.86107, 2.2665");
+                    values ("0.032493, 0.043739, 0.073163, 0.15242, 0.36592, 0.93681, 2.4623", \
+                        "0.032513, 0.043721, 0.073177, 0.15243, 0.36590, 0.93676, 2.4621", \
+                        "0.032510, 0.043732, 0.073138, 0.15242, 0.36577, 0.93684, 2.4623", \
+                        "0.033833, 0.044835, 0.073751, 0.15248, 0.36589, 0.93687, 2.4620", \
+                        "0.036352, 0.046820, 0.075109, 0.15323, 0.36601, 0.93681, 2.4623", \
+                        "0.043805, 0.052623, 0.077970, 0.15406, 0.36667, 0.93727, 2.4622", \
+                        "0.058063, 0.065054, 0.085201, 0.15543, 0.36654, 0.93787, 2.4627");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.029973, 0.034974, 0.046054, 0.071129, 0.13268, 0.30249, 0.77839", \
-                        "0.029976, 0.034962, 0.046075, 0.071147, 0.13270, 0.30253, 0.77849", \
-                        "0.029981, 0.034941, 0.046072, 0.071161, 0.13271, 0.30249, 0.77840", \
-                        "0.029970, 0.034932, 0.046043, 0.071164, 0.13271, 0.30249, 0.77851", \
-                        "0.029971, 0.034984, 0.046103, 0.071181, 0.13270, 0.30250, 0.77845", \
-                        "0.030229, 0.035286, 0.046479, 0.071713, 0.13344, 0.30285, 0.77846", \
-                        "0.030109, 0.035165, 0.046308, 0.071466, 0.13319, 0.30350, 0.77978");
+                    values ("0.033803, 0.038892, 0.050697, 0.078529, 0.14884, 0.34316, 0.88348", \
+                        "0.033773, 0.038840, 0.050678, 0.078539, 0.14888, 0.34317, 0.88308", \
+                        "0.033778, 0.038798, 0.050663, 0.078556, 0.14886, 0.34335, 0.88315", \
+                        "0.033763, 0.038822, 0.050665, 0.078527, 0.14888, 0.34316, 0.88312", \
+                        "0.033708, 0.038839, 0.050599, 0.078494, 0.14887, 0.34317, 0.88355", \
+                        "0.034121, 0.039220, 0.051098, 0.079229, 0.14974, 0.34364, 0.88360", \
+                        "0.033990, 0.039110, 0.050998, 0.078972, 0.14952, 0.34436, 0.88516");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045698;
-            rise_capacitance : 0.0045689;
-            fall_capacitance : 0.0045706;
+            capacitance : 0.0046114;
+            rise_capacitance : 0.0046118;
+            fall_capacitance : 0.0046109;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12968;
+            max_capacitance : 0.11635;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17626, 0.19207, 0.22376, 0.27891, 0.40502, 0.73918, 1.6307", \
-                        "0.18351, 0.19925, 0.23092, 0.28610, 0.41220, 0.74641, 1.6381", \
-                        "0.20095, 0.21672, 0.24845, 0.30360, 0.42972, 0.76388, 1.6555", \
-                        "0.24421, 0.25996, 0.29152, 0.34670, 0.47279, 0.80698, 1.6986", \
-                        "0.35160, 0.36733, 0.39876, 0.45363, 0.57949, 0.91360, 1.8055", \
-                        "0.61931, 0.63456, 0.66524, 0.71932, 0.84467, 1.1784, 2.0703", \
-                        "1.2465, 1.2613, 1.2907, 1.3432, 1.4671, 1.7997, 2.6910");
+                    values ("0.18660, 0.20120, 0.23109, 0.28694, 0.42262, 0.78242, 1.7422", \
+                        "0.19425, 0.20908, 0.23872, 0.29458, 0.43024, 0.79007, 1.7498", \
+                        "0.21226, 0.22680, 0.25661, 0.31242, 0.44813, 0.80786, 1.7677", \
+                        "0.25535, 0.27002, 0.29962, 0.35540, 0.49099, 0.85089, 1.8108", \
+                        "0.36083, 0.37533, 0.40486, 0.46039, 0.59586, 0.95579, 1.9157", \
+                        "0.62155, 0.63555, 0.66421, 0.71909, 0.85406, 1.2138, 2.1739", \
+                        "1.2327, 1.2469, 1.2751, 1.3289, 1.4624, 1.8208, 2.7805");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63403, 0.64222, 0.65982, 0.69458, 0.76436, 0.92529, 1.3433", \
-                        "0.63817, 0.64641, 0.66399, 0.69876, 0.76858, 0.92941, 1.3475", \
-                        "0.64997, 0.65814, 0.67575, 0.71053, 0.78033, 0.94122, 1.3593", \
-                        "0.68305, 0.69122, 0.70877, 0.74350, 0.81328, 0.97412, 1.3923", \
-                        "0.76963, 0.77784, 0.79535, 0.83004, 0.89979, 1.0605, 1.4785", \
-                        "0.97966, 0.98795, 1.0055, 1.0402, 1.1102, 1.2711, 1.6887", \
-                        "1.4606, 1.4688, 1.4865, 1.5214, 1.5915, 1.7523, 2.1702");
+                    values ("0.60090, 0.60908, 0.62694, 0.66303, 0.73736, 0.91177, 1.3670", \
+                        "0.60508, 0.61330, 0.63116, 0.66729, 0.74159, 0.91592, 1.3713", \
+                        "0.61711, 0.62528, 0.64317, 0.67930, 0.75361, 0.92795, 1.3834", \
+                        "0.65049, 0.65863, 0.67648, 0.71251, 0.78687, 0.96125, 1.4166", \
+                        "0.73695, 0.74510, 0.76291, 0.79897, 0.87329, 1.0475, 1.5027", \
+                        "0.94611, 0.95430, 0.97215, 1.0083, 1.0829, 1.2572, 1.7121", \
+                        "1.4185, 1.4267, 1.4446, 1.4808, 1.5554, 1.7297, 2.1848");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065360, 0.075953, 0.094447, 0.14226, 0.31029, 0.79377, 2.0895", \
-                        "0.065355, 0.075685, 0.094610, 0.14215, 0.31043, 0.79365, 2.0896", \
-                        "0.065310, 0.075866, 0.094427, 0.14225, 0.31050, 0.79382, 2.0895", \
-                        "0.065495, 0.075791, 0.094658, 0.14232, 0.31053, 0.79373, 2.0892", \
-                        "0.065318, 0.075590, 0.094249, 0.14203, 0.31048, 0.79388, 2.0894", \
-                        "0.064202, 0.074614, 0.093547, 0.14209, 0.31039, 0.79378, 2.0894", \
-                        "0.067265, 0.076376, 0.093267, 0.14169, 0.31072, 0.79376, 2.0897");
+                    values ("0.068081, 0.077262, 0.095917, 0.15168, 0.34027, 0.86724, 2.2775", \
+                        "0.068036, 0.077053, 0.095931, 0.15184, 0.34016, 0.86722, 2.2775", \
+                        "0.067952, 0.077178, 0.095882, 0.15166, 0.34026, 0.86709, 2.2775", \
+                        "0.067855, 0.076972, 0.095711, 0.15174, 0.34029, 0.86713, 2.2774", \
+                        "0.067180, 0.076412, 0.095244, 0.15178, 0.34021, 0.86728, 2.2775", \
+                        "0.065420, 0.074509, 0.094367, 0.15151, 0.34030, 0.86733, 2.2774", \
+                        "0.070253, 0.078683, 0.096115, 0.15190, 0.34045, 0.86705, 2.2773");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031634, 0.037331, 0.050229, 0.079125, 0.15083, 0.35032, 0.90702", \
-                        "0.031636, 0.037333, 0.050230, 0.079095, 0.15077, 0.35039, 0.90664", \
-                        "0.031636, 0.037332, 0.050227, 0.079153, 0.15077, 0.35036, 0.90671", \
-                        "0.031641, 0.037340, 0.050234, 0.079157, 0.15084, 0.35039, 0.90693", \
-                        "0.031645, 0.037345, 0.050224, 0.079112, 0.15082, 0.35039, 0.90701", \
-                        "0.031645, 0.037360, 0.050228, 0.079148, 0.15079, 0.35046, 0.90692", \
-                        "0.031650, 0.037355, 0.050223, 0.079161, 0.15083, 0.35039, 0.90663");
+                    values ("0.035305, 0.041150, 0.054827, 0.086736, 0.16786, 0.39285, 1.0152", \
+                        "0.035307, 0.041121, 0.054804, 0.086753, 0.16779, 0.39305, 1.0159", \
+                        "0.035307, 0.041162, 0.054830, 0.086746, 0.16781, 0.39304, 1.0159", \
+                        "0.035311, 0.041169, 0.054824, 0.086754, 0.16776, 0.39312, 1.0162", \
+                        "0.035309, 0.041166, 0.054841, 0.086749, 0.16780, 0.39307, 1.0161", \
+                        "0.035299, 0.041120, 0.054846, 0.086736, 0.16785, 0.39290, 1.0158", \
+                        "0.035314, 0.041134, 0.054851, 0.086750, 0.16780, 0.39275, 1.0165");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.038527, 0.039666, 0.043039, 0.052574, 0.078387, 0.14733, 0.33110", \
-                        "0.038456, 0.039591, 0.042968, 0.052493, 0.078314, 0.14726, 0.33104", \
-                        "0.038434, 0.039586, 0.042950, 0.052490, 0.078316, 0.14727, 0.33102", \
-                        "0.038950, 0.040096, 0.043458, 0.052976, 0.078779, 0.14773, 0.33152", \
-                        "0.041350, 0.042499, 0.045859, 0.055362, 0.081116, 0.15008, 0.33390", \
-                        "0.050404, 0.051539, 0.054869, 0.064268, 0.089915, 0.15880, 0.34265", \
-                        "0.073604, 0.074720, 0.077989, 0.087217, 0.11257, 0.18114, 0.36491");
+                    values ("0.034385, 0.035588, 0.039043, 0.048647, 0.074490, 0.14341, 0.32718", \
+                        "0.034320, 0.035527, 0.038977, 0.048579, 0.074426, 0.14335, 0.32711", \
+                        "0.034318, 0.035527, 0.038982, 0.048576, 0.074426, 0.14335, 0.32712", \
+                        "0.034786, 0.035992, 0.039440, 0.049029, 0.074864, 0.14380, 0.32759", \
+                        "0.036865, 0.038073, 0.041521, 0.051085, 0.076897, 0.14585, 0.32965", \
+                        "0.044554, 0.045754, 0.049172, 0.058647, 0.084332, 0.15327, 0.33712", \
+                        "0.064926, 0.066096, 0.069439, 0.078717, 0.10412, 0.17275, 0.35654");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.052462, 0.051089, 0.047519, 0.038032, 0.012446, -0.056216, -0.23990", \
-                        "0.052071, 0.050696, 0.047128, 0.037640, 0.012050, -0.056620, -0.24030", \
-                        "0.051403, 0.050035, 0.046472, 0.036974, 0.011383, -0.057272, -0.24094", \
-                        "0.050586, 0.049224, 0.045651, 0.036150, 0.010550, -0.058121, -0.24178", \
-                        "0.049843, 0.048472, 0.044881, 0.035374, 0.0098012, -0.058873, -0.24253", \
-                        "0.049222, 0.047860, 0.044285, 0.034776, 0.0092163, -0.059428, -0.24310", \
-                        "0.052061, 0.050681, 0.047129, 0.037635, 0.012120, -0.056524, -0.24017");
+                    values ("0.046326, 0.044974, 0.041420, 0.031936, 0.0063374, -0.062340, -0.24601", \
+                        "0.045961, 0.044615, 0.041050, 0.031578, 0.0059722, -0.062721, -0.24638", \
+                        "0.045374, 0.044024, 0.040467, 0.030988, 0.0053838, -0.063302, -0.24696", \
+                        "0.044655, 0.043293, 0.039745, 0.030244, 0.0046494, -0.064037, -0.24770", \
+                        "0.043967, 0.042615, 0.039053, 0.029551, 0.0039647, -0.064717, -0.24839", \
+                        "0.043435, 0.042077, 0.038518, 0.029019, 0.0034691, -0.065198, -0.24886", \
+                        "0.046399, 0.045037, 0.041488, 0.032012, 0.0064407, -0.062220, -0.24586");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.17626, 0.19207, 0.22376, 0.27891, 0.40502, 0.73918, 1.6307", \
-                        "0.18351, 0.19925, 0.23092, 0.28610, 0.41220, 0.74641, 1.6381", \
-                        "0.20095, 0.21672, 0.24845, 0.30360, 0.42972, 0.76388, 1.6555", \
-                        "0.24421, 0.25996, 0.29152, 0.34670, 0.47279, 0.80698, 1.6986", \
-                        "0.35160, 0.36733, 0.39876, 0.45363, 0.57949, 0.91360, 1.8055", \
-                        "0.61931, 0.63456, 0.66524, 0.71932, 0.84467, 1.1784, 2.0703", \
-                        "1.2465, 1.2613, 1.2907, 1.3432, 1.4671, 1.7997, 2.6910");
+                    values ("0.18660, 0.20120, 0.23109, 0.28694, 0.42262, 0.78242, 1.7422", \
+                        "0.19425, 0.20908, 0.23872, 0.29458, 0.43024, 0.79007, 1.7498", \
+                        "0.21226, 0.22680, 0.25661, 0.31242, 0.44813, 0.80786, 1.7677", \
+                        "0.25535, 0.27002, 0.29962, 0.35540, 0.49099, 0.85089, 1.8108", \
+                        "0.36083, 0.37533, 0.40486, 0.46039, 0.59586, 0.95579, 1.9157", \
+                        "0.62155, 0.63555, 0.66421, 0.71909, 0.85406, 1.2138, 2.1739", \
+                        "1.2327, 1.2469, 1.2751, 1.3289, 1.4624, 1.8208, 2.7805");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63403, 0.64222, 0.65982, 0.69458, 0.76436, 0.92529, 1.3433", \
-                        "0.63817, 0.64641, 0.66399, 0.69876, 0.76858, 0.92941, 1.3475", \
-                        "0.64997, 0.65814, 0.67575, 0.71053, 0.78033, 0.94122, 1.3593", \
-                        "0.68305, 0.69122, 0.70877, 0.74350, 0.81328, 0.97412, 1.3923", \
-                        "0.76963, 0.77784, 0.79535, 0.83004, 0.89979, 1.0605, 1.4785", \
-                        "0.97966, 0.98795, 1.0055, 1.0402, 1.1102, 1.2711, 1.6887", \
-                        "1.4606, 1.4688, 1.4865, 1.5214, 1.5915, 1.7523, 2.1702");
+                    values ("0.60090, 0.60908, 0.62694, 0.66303, 0.73736, 0.91177, 1.3670", \
+                        "0.60508, 0.61330, 0.63116, 0.66729, 0.74159, 0.91592, 1.3713", \
+                        "0.61711, 0.62528, 0.64317, 0.67930, 0.75361, 0.92795, 1.3834", \
+                        "0.65049, 0.65863, 0.67648, 0.71251, 0.78687, 0.96125, 1.4166", \
+                        "0.73695, 0.74510, 0.76291, 0.79897, 0.87329, 1.0475, 1.5027", \
+                        "0.94611, 0.95430, 0.97215, 1.0083, 1.0829, 1.2572, 1.7121", \
+                        "1.4185, 1.4267, 1.4446, 1.4808, 1.5554, 1.7297, 2.1848");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.065360, 0.075953, 0.094447, 0.14226, 0.31029, 0.79377, 2.0895", \
-                        "0.065355, 0.075685, 0.094610, 0.14215, 0.31043, 0.79365, 2.0896", \
-                        "0.065310, 0.075866, 0.094427, 0.14225, 0.31050, 0.79382, 2.0895", \
-                        "0.065495, 0.075791, 0.094658, 0.14232, 0.31053, 0.79373, 2.0892", \
-                        "0.065318, 0.075590, 0.094249, 0.14203, 0.31048, 0.79388, 2.0894", \
-                        "0.064202, 0.074614, 0.093547, 0.14209, 0.31039, 0.79378, 2.0894", \
-                        "0.067265, 0.076376, 0.093267, 0.14169, 0.31072, 0.79376, 2.0897");
+                    values ("0.068081, 0.077262, 0.095917, 0.15168, 0.34027, 0.86724, 2.2775", \
+                        "0.068036, 0.077053, 0.095931, 0.15184, 0.34016, 0.86722, 2.2775", \
+                        "0.067952, 0.077178, 0.095882, 0.15166, 0.34026, 0.86709, 2.2775", \
+                        "0.067855, 0.076972, 0.095711, 0.15174, 0.34029, 0.86713, 2.2774", \
+                        "0.067180, 0.076412, 0.095244, 0.15178, 0.34021, 0.86728, 2.2775", \
+                        "0.065420, 0.074509, 0.094367, 0.15151, 0.34030, 0.86733, 2.2774", \
+                        "0.070253, 0.078683, 0.096115, 0.15190, 0.34045, 0.86705, 2.2773");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031634, 0.037331, 0.050229, 0.079125, 0.15083, 0.35032, 0.90702", \
-                        "0.031636, 0.037333, 0.050230, 0.079095, 0.15077, 0.35039, 0.90664", \
-                        "0.031636, 0.037332, 0.050227, 0.079153, 0.15077, 0.35036, 0.90671", \
-                        "0.031641, 0.037340, 0.050234, 0.079157, 0.15084, 0.35039, 0.90693", \
-                        "0.031645, 0.037345, 0.050224, 0.079112, 0.15082, 0.35039, 0.90701", \
-                        "0.031645, 0.037360, 0.050228, 0.079148, 0.15079, 0.35046, 0.90692", \
-                        "0.031650, 0.037355, 0.050223, 0.079161, 0.15083, 0.35039, 0.90663");
+                    values ("0.035305, 0.041150, 0.054827, 0.086736, 0.16786, 0.39285, 1.0152", \
+                        "0.035307, 0.041121, 0.054804, 0.086753, 0.16779, 0.39305, 1.0159", \
+                        "0.035307, 0.041162, 0.054830, 0.086746, 0.16781, 0.39304, 1.0159", \
+                        "0.035311, 0.041169, 0.054824, 0.086754, 0.16776, 0.39312, 1.0162", \
+                        "0.035309, 0.041166, 0.054841, 0.086749, 0.16780, 0.39307, 1.0161", \
+                        "0.035299, 0.041120, 0.054846, 0.086736, 0.16785, 0.39290, 1.0158", \
+                        "0.035314, 0.041134, 0.054851, 0.086750, 0.16780, 0.39275, 1.0165");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046509;
-            rise_capacitance : 0.0046508;
-            fall_capacitance : 0.0046510;
+            capacitance : 0.0046929;
+            rise_capacitance : 0.0046929;
+            fall_capacitance : 0.0046930;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12969;
+            max_capacitance : 0.11635;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082766, 0.091799, 0.11313, 0.16330, 0.28981, 0.62407, 1.5157", \
-                        "0.089369, 0.098398, 0.11970, 0.16989, 0.29645, 0.63071, 1.5223", \
-                        "0.10528, 0.11429, 0.13557, 0.18570, 0.31226, 0.64657, 1.5382", \
-                        "0.14436, 0.15328, 0.17437, 0.22428, 0.35086, 0.68546, 1.5772", \
-                        "0.23730, 0.24651, 0.26746, 0.31689, 0.44322, 0.77793, 1.6699", \
-                        "0.43433, 0.44623, 0.46992, 0.51949, 0.64495, 0.97920, 1.8713", \
-                        "0.85334, 0.86761, 0.89592, 0.94704, 1.0712, 1.4042, 2.2958");
+                    values ("0.090199, 0.099773, 0.12242, 0.17567, 0.31155, 0.67131, 1.6310", \
+                        "0.096942, 0.10651, 0.12915, 0.18242, 0.31829, 0.67812, 1.6378", \
+                        "0.11291, 0.12248, 0.14508, 0.19831, 0.33435, 0.69411, 1.6539", \
+                        "0.15182, 0.16128, 0.18365, 0.23675, 0.37289, 0.73292, 1.6927", \
+                        "0.24459, 0.25404, 0.27611, 0.32875, 0.46475, 0.82500, 1.7850", \
+                        "0.44039, 0.45159, 0.47523, 0.52770, 0.66287, 1.0229, 1.9831", \
+                        "0.84592, 0.85970, 0.88698, 0.94019, 1.0741, 1.4331, 2.3929");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34721, 0.35546, 0.37302, 0.40784, 0.47778, 0.63852, 1.0565", \
-                        "0.35093, 0.35915, 0.37676, 0.41156, 0.48149, 0.64223, 1.0602", \
-                        "0.36270, 0.37088, 0.38847, 0.42327, 0.49320, 0.65388, 1.0718", \
-                        "0.39568, 0.40389, 0.42145, 0.45622, 0.52614, 0.68684, 1.1048", \
-                        "0.47847, 0.48671, 0.50424, 0.53898, 0.60882, 0.76952, 1.1876", \
-                        "0.65990, 0.66811, 0.68565, 0.72040, 0.79028, 0.95098, 1.3690", \
-                        "0.97116, 0.97937, 0.99693, 1.0318, 1.1018, 1.2628, 1.6807");
+                    values ("0.34394, 0.35217, 0.37009, 0.40626, 0.48073, 0.65496, 1.1101", \
+                        "0.34762, 0.35584, 0.37373, 0.40995, 0.48443, 0.65870, 1.1139", \
+                        "0.35924, 0.36746, 0.38532, 0.42150, 0.49601, 0.67020, 1.1255", \
+                        "0.39196, 0.40015, 0.41800, 0.45416, 0.52859, 0.70289, 1.1581", \
+                        "0.47404, 0.48220, 0.50007, 0.53616, 0.61057, 0.78483, 1.2401", \
+                        "0.64990, 0.65806, 0.67595, 0.71206, 0.78646, 0.96061, 1.4159", \
+                        "0.94658, 0.95477, 0.97266, 1.0089, 1.0835, 1.2581, 1.7131");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032594, 0.041615, 0.065536, 0.13009, 0.30895, 0.79361, 2.0892", \
-                        "0.032594, 0.041599, 0.065540, 0.13011, 0.30913, 0.79357, 2.0889", \
-                        "0.032618, 0.041626, 0.065579, 0.13013, 0.30889, 0.79363, 2.0891", \
-                        "0.032747, 0.041734, 0.065617, 0.13020, 0.30908, 0.79336, 2.0893", \
-                        "0.036846, 0.044918, 0.066769, 0.13036, 0.30897, 0.79336, 2.0893", \
-                        "0.050147, 0.057841, 0.075999, 0.13302, 0.30939, 0.79357, 2.0894", \
-                        "0.064121, 0.072898, 0.089299, 0.13889, 0.30982, 0.79412, 2.0891");
+                    values ("0.038207, 0.047907, 0.073306, 0.14387, 0.33935, 0.86684, 2.2771", \
+                        "0.038240, 0.047913, 0.073398, 0.14389, 0.33943, 0.86679, 2.2769", \
+                        "0.038236, 0.047963, 0.073323, 0.14370, 0.33934, 0.86686, 2.2771", \
+                        "0.038342, 0.048011, 0.073395, 0.14370, 0.33942, 0.86684, 2.2771", \
+                        "0.041299, 0.049996, 0.074288, 0.14392, 0.33948, 0.86697, 2.2769", \
+                        "0.052762, 0.060644, 0.081174, 0.14600, 0.33960, 0.86708, 2.2771", \
+                        "0.066987, 0.074966, 0.093033, 0.15030, 0.33997, 0.86748, 2.2772");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031233, 0.036939, 0.049812, 0.078755, 0.15060, 0.35028, 0.90696", \
-                        "0.031236, 0.036910, 0.049816, 0.078741, 0.15060, 0.35041, 0.90699", \
-                        "0.031229, 0.036919, 0.049759, 0.078743, 0.15066, 0.35043, 0.90684", \
-                        "0.031196, 0.036909, 0.049802, 0.078815, 0.15067, 0.35043, 0.90666", \
-                        "0.031231, 0.036924, 0.049820, 0.078821, 0.15065, 0.35043, 0.90683", \
-                        "0.031234, 0.036919, 0.049837, 0.078798, 0.15060, 0.35041, 0.90696", \
-                        "0.031352, 0.037055, 0.049993, 0.079026, 0.15101, 0.35081, 0.90694");
+                    values ("0.035094, 0.040916, 0.054598, 0.086586, 0.16777, 0.39284, 1.0160", \
+                        "0.035097, 0.040961, 0.054620, 0.086566, 0.16772, 0.39300, 1.0157", \
+                        "0.035105, 0.040910, 0.054618, 0.086596, 0.16774, 0.39281, 1.0160", \
+                        "0.035095, 0.040960, 0.054616, 0.086592, 0.16765, 0.39298, 1.0159", \
+                        "0.035091, 0.040941, 0.054622, 0.086600, 0.16771, 0.39282, 1.0161", \
+                        "0.035059, 0.040939, 0.054612, 0.086609, 0.16782, 0.39268, 1.0162", \
+                        "0.035199, 0.041078, 0.054780, 0.086798, 0.16819, 0.39331, 1.0157");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028968, 0.030348, 0.034077, 0.043953, 0.069885, 0.13880, 0.32257", \
-                        "0.028921, 0.030283, 0.034026, 0.043894, 0.069836, 0.13875, 0.32253", \
-                        "0.029045, 0.030414, 0.034131, 0.043988, 0.069939, 0.13888, 0.32262", \
-                        "0.030001, 0.031359, 0.035041, 0.044850, 0.070808, 0.13978, 0.32355", \
-                        "0.034143, 0.035453, 0.039050, 0.048762, 0.074685, 0.14370, 0.32753", \
-                        "0.044620, 0.045838, 0.049278, 0.058783, 0.084541, 0.15348, 0.33736", \
-                        "0.066183, 0.067316, 0.070615, 0.079881, 0.10531, 0.17396, 0.35778");
+                    values ("0.025839, 0.027234, 0.030979, 0.040835, 0.066746, 0.13563, 0.31937", \
+                        "0.025789, 0.027185, 0.030929, 0.040787, 0.066703, 0.13559, 0.31932", \
+                        "0.025896, 0.027288, 0.031020, 0.040876, 0.066809, 0.13571, 0.31944", \
+                        "0.026805, 0.028178, 0.031867, 0.041694, 0.067646, 0.13659, 0.32035", \
+                        "0.030593, 0.031920, 0.035537, 0.045279, 0.071203, 0.14020, 0.32400", \
+                        "0.039913, 0.041161, 0.044651, 0.054203, 0.079975, 0.14894, 0.33281", \
+                        "0.058543, 0.059735, 0.063092, 0.072421, 0.097911, 0.16663, 0.35044");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041439, 0.040084, 0.036558, 0.027118, 0.0015797, -0.067131, -0.25081", \
-                        "0.040905, 0.039557, 0.036023, 0.026586, 0.0010364, -0.067663, -0.25135", \
-                        "0.040213, 0.038859, 0.035327, 0.025887, 0.00032935, -0.068368, -0.25205", \
-                        "0.039566, 0.038208, 0.034676, 0.025236, -0.00032738, -0.069034, -0.25270", \
-                        "0.039118, 0.037764, 0.034229, 0.024779, -0.00079249, -0.069487, -0.25315", \
-                        "0.040531, 0.039196, 0.035636, 0.026183, 0.00062149, -0.068066, -0.25174", \
-                        "0.044257, 0.042895, 0.039328, 0.029879, 0.0043234, -0.064360, -0.24800");
+                    values ("0.037570, 0.036229, 0.032708, 0.023259, -0.0023125, -0.071022, -0.25472", \
+                        "0.037088, 0.035750, 0.032221, 0.022776, -0.0027908, -0.071507, -0.25519", \
+                        "0.036465, 0.035120, 0.031588, 0.022136, -0.0034325, -0.072152, -0.25583", \
+                        "0.035868, 0.034521, 0.030984, 0.021526, -0.0040482, -0.072762, -0.25644", \
+                        "0.035462, 0.034117, 0.030583, 0.021118, -0.0044682, -0.073174, -0.25684", \
+                        "0.036783, 0.035430, 0.031898, 0.022433, -0.0031497, -0.071840, -0.25552", \
+                        "0.039930, 0.038579, 0.035045, 0.025565, -0.0000099360, -0.068709, -0.25236");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.082766, 0.091799, 0.11313, 0.16330, 0.28981, 0.62407, 1.5157", \
-                        "0.089369, 0.098398, 0.11970, 0.16989, 0.29645, 0.63071, 1.5223", \
-                        "0.10528, 0.11429, 0.13557, 0.18570, 0.31226, 0.64657, 1.5382", \
-                        "0.14436, 0.15328, 0.17437, 0.22428, 0.35086, 0.68546, 1.5772", \
-                        "0.23730, 0.24651, 0.26746, 0.31689, 0.44322, 0.77793, 1.6699", \
-                        "0.43433, 0.44623, 0.46992, 0.51949, 0.64495, 0.97920, 1.8713", \
-                        "0.85334, 0.86761, 0.89592, 0.94704, 1.0712, 1.4042, 2.2958");
+                    values ("0.090199, 0.099773, 0.12242, 0.17567, 0.31155, 0.67131, 1.6310", \
+                        "0.096942, 0.10651, 0.12915, 0.18242, 0.31829, 0.67812, 1.6378", \
+                        "0.11291, 0.12248, 0.14508, 0.19831, 0.33435, 0.69411, 1.6539", \
+                        "0.15182, 0.16128, 0.18365, 0.23675, 0.37289, 0.73292, 1.6927", \
+                        "0.24459, 0.25404, 0.27611, 0.32875, 0.46475, 0.82500, 1.7850", \
+                        "0.44039, 0.45159, 0.47523, 0.52770, 0.66287, 1.0229, 1.9831", \
+                        "0.84592, 0.85970, 0.88698, 0.94019, 1.0741, 1.4331, 2.3929");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.34721, 0.35546, 0.37302, 0.40784, 0.47778, 0.63852, 1.0565", \
-                        "0.35093, 0.35915, 0.37676, 0.41156, 0.48149, 0.64223, 1.0602", \
-                        "0.36270, 0.37088, 0.38847, 0.42327, 0.49320, 0.65388, 1.0718", \
-                        "0.39568, 0.40389, 0.42145, 0.45622, 0.52614, 0.68684, 1.1048", \
-                        "0.47847, 0.48671, 0.50424, 0.53898, 0.60882, 0.76952, 1.1876", \
-                        "0.65990, 0.66811, 0.68565, 0.72040, 0.79028, 0.95098, 1.3690", \
-                        "0.97116, 0.97937, 0.99693, 1.0318, 1.1018, 1.2628, 1.6807");
+                    values ("0.34394, 0.35217, 0.37009, 0.40626, 0.48073, 0.65496, 1.1101", \
+                        "0.34762, 0.35584, 0.37373, 0.40995, 0.48443, 0.65870, 1.1139", \
+                        "0.35924, 0.36746, 0.38532, 0.42150, 0.49601, 0.67020, 1.1255", \
+                        "0.39196, 0.40015, 0.41800, 0.45416, 0.52859, 0.70289, 1.1581", \
+                        "0.47404, 0.48220, 0.50007, 0.53616, 0.61057, 0.78483, 1.2401", \
+                        "0.64990, 0.65806, 0.67595, 0.71206, 0.78646, 0.96061, 1.4159", \
+                        "0.94658, 0.95477, 0.97266, 1.0089, 1.0835, 1.2581, 1.7131");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.032594, 0.041615, 0.065536, 0.13009, 0.30895, 0.79361, 2.0892", \
-                        "0.032594, 0.041599, 0.065540, 0.13011, 0.30913, 0.79357, 2.0889", \
-                        "0.032618, 0.041626, 0.065579, 0.13013, 0.30889, 0.79363, 2.0891", \
-                        "0.032747, 0.041734, 0.065617, 0.13020, 0.30908, 0.79336, 2.0893", \
-                        "0.036846, 0.044918, 0.066769, 0.13036, 0.30897, 0.79336, 2.0893", \
-                        "0.050147, 0.057841, 0.075999, 0.13302, 0.30939, 0.79357, 2.0894", \
-                        "0.064121, 0.072898, 0.089299, 0.13889, 0.30982, 0.79412, 2.0891");
+                    values ("0.038207, 0.047907, 0.073306, 0.14387, 0.33935, 0.86684, 2.2771", \
+                        "0.038240, 0.047913, 0.073398, 0.14389, 0.33943, 0.86679, 2.2769", \
+                        "0.038236, 0.047963, 0.073323, 0.14370, 0.33934, 0.86686, 2.2771", \
+                        "0.038342, 0.048011, 0.073395, 0.14370, 0.33942, 0.86684, 2.2771", \
+                        "0.041299, 0.049996, 0.074288, 0.14392, 0.33948, 0.86697, 2.2769", \
+                        "0.052762, 0.060644, 0.081174, 0.14600, 0.33960, 0.86708, 2.2771", \
+                        "0.066987, 0.074966, 0.093033, 0.15030, 0.33997, 0.86748, 2.2772");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031233, 0.036939, 0.049812, 0.078755, 0.15060, 0.35028, 0.90696", \
-                        "0.031236, 0.036910, 0.049816, 0.078741, 0.15060, 0.35041, 0.90699", \
-                        "0.031229, 0.036919, 0.049759, 0.078743, 0.15066, 0.35043, 0.90684", \
-                        "0.031196, 0.036909, 0.049802, 0.078815, 0.15067, 0.35043, 0.90666", \
-                        "0.031231, 0.036924, 0.049820, 0.078821, 0.15065, 0.35043, 0.90683", \
-                        "0.031234, 0.036919, 0.049837, 0.078798, 0.15060, 0.35041, 0.90696", \
-                        "0.031352, 0.037055, 0.049993, 0.079026, 0.15101, 0.35081, 0.90694");
+                    values ("0.035094, 0.040916, 0.054598, 0.086586, 0.16777, 0.39284, 1.0160", \
+                        "0.035097, 0.040961, 0.054620, 0.086566, 0.16772, 0.39300, 1.0157", \
+                        "0.035105, 0.040910, 0.054618, 0.086596, 0.16774, 0.39281, 1.0160", \
+                        "0.035095, 0.040960, 0.054616, 0.086592, 0.16765, 0.39298, 1.0159", \
+                        "0.035091, 0.040941, 0.054622, 0.086600, 0.16771, 0.39282, 1.0161", \
+                        "0.035059, 0.040939, 0.054612, 0.086609, 0.16782, 0.39268, 1.0162", \
+                        "0.035199, 0.041078, 0.054780, 0.086798, 0.16819, 0.39331, 1.0157");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047253;
-            rise_capacitance : 0.0047302;
-            fall_capacitance : 0.0047204;
+            capacitance : 0.0047632;
+            rise_capacitance : 0.0047635;
+            fall_capacitance : 0.0047629;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12968;
+            max_capacitance : 0.11635;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.061027, 0.069203, 0.089469, 0.13886, 0.26500, 0.59920, 1.4907", \
-                        "0.066958, 0.075123, 0.095361, 0.14476, 0.27101, 0.60510, 1.4967", \
-                        "0.081266, 0.089358, 0.10948, 0.15886, 0.28523, 0.61950, 1.5110", \
-                        "0.11460, 0.12257, 0.14245, 0.19165, 0.31817, 0.65270, 1.5444", \
-                        "0.17978, 0.18868, 0.20922, 0.25831, 0.38461, 0.71928, 1.6112", \
-                        "0.30621, 0.31760, 0.34071, 0.39019, 0.51601, 0.85045, 1.7424", \
-                        "0.56870, 0.58256, 0.60992, 0.66067, 0.78502, 1.1185, 2.0102");
+                    values ("0.067986, 0.076959, 0.098779, 0.15140, 0.28702, 0.64663, 1.6064", \
+                        "0.073956, 0.082905, 0.10472, 0.15738, 0.29306, 0.65268, 1.6123", \
+                        "0.088196, 0.097078, 0.11877, 0.17151, 0.30732, 0.66709, 1.6267", \
+                        "0.12140, 0.13012, 0.15160, 0.20424, 0.34031, 0.70030, 1.6602", \
+                        "0.18717, 0.19645, 0.21827, 0.27074, 0.40667, 0.76693, 1.7269", \
+                        "0.31403, 0.32498, 0.34827, 0.40074, 0.53630, 0.89646, 1.8566", \
+                        "0.56779, 0.58104, 0.60756, 0.66050, 0.79467, 1.1542, 2.1141");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.27046, 0.27868, 0.29628, 0.33105, 0.40094, 0.56162, 0.97955", \
-                        "0.27296, 0.28115, 0.29876, 0.33355, 0.40341, 0.56410, 0.98214", \
-                        "0.28349, 0.29171, 0.30928, 0.34403, 0.41389, 0.57457, 0.99250", \
-                        "0.31436, 0.32254, 0.34010, 0.37482, 0.44470, 0.60543, 1.0234", \
-                        "0.38679, 0.39500, 0.41256, 0.44726, 0.51709, 0.67782, 1.0959", \
-                        "0.50958, 0.51783, 0.53548, 0.57031, 0.64018, 0.80085, 1.2190", \
-                        "0.69801, 0.70622, 0.72383, 0.75859, 0.82862, 0.98970, 1.4084");
+                    values ("0.27408, 0.28227, 0.30019, 0.33636, 0.41080, 0.58499, 1.0402", \
+                        "0.27643, 0.28464, 0.30254, 0.33875, 0.41318, 0.58744, 1.0426", \
+                        "0.28668, 0.29485, 0.31276, 0.34890, 0.42331, 0.59751, 1.0527", \
+                        "0.31698, 0.32519, 0.34304, 0.37915, 0.45360, 0.62785, 1.0830", \
+                        "0.38743, 0.39561, 0.41348, 0.44957, 0.52396, 0.69824, 1.1535", \
+                        "0.50404, 0.51228, 0.53025, 0.56649, 0.64092, 0.81515, 1.2703", \
+                        "0.68191, 0.69007, 0.70797, 0.74417, 0.81883, 0.99348, 1.4496");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027326, 0.036934, 0.062219, 0.12868, 0.30872, 0.79348, 2.0890", \
-                        "0.027335, 0.036993, 0.062215, 0.12875, 0.30881, 0.79349, 2.0892", \
-                        "0.027440, 0.037041, 0.062205, 0.12876, 0.30878, 0.79340, 2.0888", \
-                        "0.028388, 0.037624, 0.062428, 0.12876, 0.30879, 0.79348, 2.0889", \
-                        "0.034885, 0.043050, 0.065456, 0.12949, 0.30887, 0.79352, 2.0891", \
-                        "0.047911, 0.055135, 0.073922, 0.13213, 0.30937, 0.79357, 2.0892", \
-                        "0.061815, 0.070237, 0.086800, 0.13763, 0.31012, 0.79425, 2.0893");
+                    values ("0.033462, 0.043782, 0.070525, 0.14278, 0.33913, 0.86674, 2.2769", \
+                        "0.033495, 0.043773, 0.070541, 0.14284, 0.33913, 0.86685, 2.2771", \
+                        "0.033495, 0.043842, 0.070587, 0.14281, 0.33918, 0.86668, 2.2770", \
+                        "0.034186, 0.044238, 0.070740, 0.14269, 0.33918, 0.86681, 2.2768", \
+                        "0.039697, 0.048611, 0.073284, 0.14342, 0.33928, 0.86691, 2.2767", \
+                        "0.051018, 0.058771, 0.079764, 0.14557, 0.33983, 0.86704, 2.2771", \
+                        "0.064347, 0.072051, 0.090406, 0.14947, 0.34041, 0.86756, 2.2771");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031130, 0.036832, 0.049712, 0.078710, 0.15061, 0.35029, 0.90702", \
-                        "0.031130, 0.036817, 0.049720, 0.078655, 0.15062, 0.35028, 0.90694", \
-                        "0.031161, 0.036818, 0.049721, 0.078734, 0.15062, 0.35041, 0.90697", \
-                        "0.031136, 0.036804, 0.049727, 0.078743, 0.15058, 0.35040, 0.90690", \
-                        "0.031131, 0.036835, 0.049690, 0.078732, 0.15063, 0.35022, 0.90697", \
-                        "0.031346, 0.037053, 0.050002, 0.079013, 0.15069, 0.35044, 0.90688", \
-                        "0.031271, 0.036974, 0.049918, 0.078969, 0.15101, 0.35104, 0.90762");
+                    values ("0.035063, 0.040881, 0.054576, 0.086560, 0.16780, 0.39270, 1.0156", \
+                        "0.035048, 0.040868, 0.054577, 0.086567, 0.16776, 0.39295, 1.0157", \
+                        "0.035047, 0.040907, 0.054572, 0.086531, 0.16779, 0.39288, 1.0154", \
+                        "0.035042, 0.040902, 0.054560, 0.086539, 0.16780, 0.39316, 1.0158", \
+                        "0.035029, 0.040891, 0.054572, 0.086552, 0.16766, 0.39293, 1.0162", \
+                        "0.035268, 0.041147, 0.054910, 0.086914, 0.16778, 0.39284, 1.0157", \
+                        "0.035200, 0.041077, 0.054803, 0.086891, 0.16821, 0.39369, 1.0172");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027053, 0.028471, 0.032290, 0.042163, 0.068055, 0.13685, 0.32066", \
-                        "0.027014, 0.028453, 0.032250, 0.042117, 0.067999, 0.13690, 0.32063", \
-                        "0.027210, 0.028631, 0.032397, 0.042267, 0.068193, 0.13710, 0.32083", \
-                        "0.028433, 0.029826, 0.033531, 0.043370, 0.069334, 0.13829, 0.32206", \
-                        "0.032292, 0.033612, 0.037223, 0.046961, 0.072893, 0.14191, 0.32573", \
-                        "0.041246, 0.042486, 0.045966, 0.055533, 0.081324, 0.15029, 0.33416", \
-                        "0.060567, 0.061720, 0.065031, 0.074349, 0.099832, 0.16855, 0.35238");
+                    values ("0.024069, 0.025521, 0.029310, 0.039148, 0.065010, 0.13387, 0.31758", \
+                        "0.024025, 0.025468, 0.029257, 0.039102, 0.064970, 0.13383, 0.31754", \
+                        "0.024193, 0.025627, 0.029398, 0.039256, 0.065156, 0.13403, 0.31776", \
+                        "0.025379, 0.026770, 0.030486, 0.040329, 0.066280, 0.13522, 0.31897", \
+                        "0.028944, 0.030278, 0.033909, 0.043664, 0.069609, 0.13860, 0.32239", \
+                        "0.037072, 0.038344, 0.041858, 0.051459, 0.077266, 0.14624, 0.33009", \
+                        "0.054007, 0.055208, 0.058589, 0.067960, 0.093505, 0.16228, 0.34612");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.041392, 0.040056, 0.036529, 0.027105, 0.0015492, -0.067161, -0.25085", \
-                        "0.040613, 0.039263, 0.035744, 0.026319, 0.00074991, -0.067972, -0.25161", \
-                        "0.039775, 0.038428, 0.034895, 0.025463, -0.00011350, -0.068842, -0.25245", \
-                        "0.039113, 0.037752, 0.034238, 0.024782, -0.00079087, -0.069505, -0.25317", \
-                        "0.039338, 0.037991, 0.034462, 0.025010, -0.00056814, -0.069270, -0.25292", \
-                        "0.040895, 0.039550, 0.036008, 0.026557, 0.00097057, -0.067728, -0.25139", \
-                        "0.044360, 0.043011, 0.039470, 0.029998, 0.0044318, -0.064254, -0.24791");
+                    values ("0.037948, 0.036612, 0.033094, 0.023655, -0.0019263, -0.070651, -0.25433", \
+                        "0.037244, 0.035906, 0.032383, 0.022947, -0.0026311, -0.071351, -0.25504", \
+                        "0.036465, 0.035125, 0.031602, 0.022145, -0.0034386, -0.072159, -0.25583", \
+                        "0.035834, 0.034491, 0.030963, 0.021506, -0.0040807, -0.072795, -0.25647", \
+                        "0.036090, 0.034752, 0.031219, 0.021756, -0.0038345, -0.072548, -0.25621", \
+                        "0.037368, 0.036028, 0.032495, 0.023018, -0.0025785, -0.071279, -0.25494", \
+                        "0.040312, 0.038957, 0.035417, 0.025945, 0.00035695, -0.068354, -0.25201");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.061027, 0.069203, 0.089469, 0.13886, 0.26500, 0.59920, 1.4907", \
-                        "0.066958, 0.075123, 0.095361, 0.14476, 0.27101, 0.60510, 1.4967", \
-                        "0.081266, 0.089358, 0.10948, 0.15886, 0.28523, 0.61950, 1.5110", \
-                        "0.11460, 0.12257, 0.14245, 0.19165, 0.31817, 0.65270, 1.5444", \
-                        "0.17978, 0.18868, 0.20922, 0.25831, 0.38461, 0.71928, 1.6112", \
-                        "0.30621, 0.31760, 0.34071, 0.39019, 0.51601, 0.85045, 1.7424", \
-                        "0.56870, 0.58256, 0.60992, 0.66067, 0.78502, 1.1185, 2.0102");
+                    values ("0.067986, 0.076959, 0.098779, 0.15140, 0.28702, 0.64663, 1.6064", \
+                        "0.073956, 0.082905, 0.10472, 0.15738, 0.29306, 0.65268, 1.6123", \
+                        "0.088196, 0.097078, 0.11877, 0.17151, 0.30732, 0.66709, 1.6267", \
+                        "0.12140, 0.13012, 0.15160, 0.20424, 0.34031, 0.70030, 1.6602", \
+                        "0.18717, 0.19645, 0.21827, 0.27074, 0.40667, 0.76693, 1.7269", \
+                        "0.31403, 0.32498, 0.34827, 0.40074, 0.53630, 0.89646, 1.8566", \
+                        "0.56779, 0.58104, 0.60756, 0.66050, 0.79467, 1.1542, 2.1141");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.27046, 0.27868, 0.29628, 0.33105, 0.40094, 0.56162, 0.97955", \
-                        "0.27296, 0.28115, 0.29876, 0.33355, 0.40341, 0.56410, 0.98214", \
-                        "0.28349, 0.29171, 0.30928, 0.34403, 0.41389, 0.57457, 0.99250", \
-                        "0.31436, 0.32254, 0.34010, 0.37482, 0.44470, 0.60543, 1.0234", \
-                        "0.38679, 0.39500, 0.41256, 0.44726, 0.51709, 0.67782, 1.0959", \
-                        "0.50958, 0.51783, 0.53548, 0.57031, 0.64018, 0.80085, 1.2190", \
-                        "0.69801, 0.70622, 0.72383, 0.75859, 0.82862, 0.98970, 1.4084");
+                    values ("0.27408, 0.28227, 0.30019, 0.33636, 0.41080, 0.58499, 1.0402", \
+                        "0.27643, 0.28464, 0.30254, 0.33875, 0.41318, 0.58744, 1.0426", \
+                        "0.28668, 0.29485, 0.31276, 0.34890, 0.42331, 0.59751, 1.0527", \
+                        "0.31698, 0.32519, 0.34304, 0.37915, 0.45360, 0.62785, 1.0830", \
+                        "0.38743, 0.39561, 0.41348, 0.44957, 0.52396, 0.69824, 1.1535", \
+                        "0.50404, 0.51228, 0.53025, 0.56649, 0.64092, 0.81515, 1.2703", \
+                        "0.68191, 0.69007, 0.70797, 0.74417, 0.81883, 0.99348, 1.4496");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027326, 0.036934, 0.062219, 0.12868, 0.30872, 0.79348, 2.0890", \
-                        "0.027335, 0.036993, 0.062215, 0.12875, 0.30881, 0.79349, 2.0892", \
-                        "0.027440, 0.037041, 0.062205, 0.12876, 0.30878, 0.79340, 2.0888", \
-                        "0.028388, 0.037624, 0.062428, 0.12876, 0.30879, 0.79348, 2.0889", \
-                        "0.034885, 0.043050, 0.065456, 0.12949, 0.30887, 0.79352, 2.0891", \
-                        "0.047911, 0.055135, 0.073922, 0.13213, 0.30937, 0.79357, 2.0892", \
-                        "0.061815, 0.070237, 0.086800, 0.13763, 0.31012, 0.79425, 2.0893");
+                    values ("0.033462, 0.043782, 0.070525, 0.14278, 0.33913, 0.86674, 2.2769", \
+                        "0.033495, 0.043773, 0.070541, 0.14284, 0.33913, 0.86685, 2.2771", \
+                        "0.033495, 0.043842, 0.070587, 0.14281, 0.33918, 0.86668, 2.2770", \
+                        "0.034186, 0.044238, 0.070740, 0.14269, 0.33918, 0.86681, 2.2768", \
+                        "0.039697, 0.048611, 0.073284, 0.14342, 0.33928, 0.86691, 2.2767", \
+                        "0.051018, 0.058771, 0.079764, 0.14557, 0.33983, 0.86704, 2.2771", \
+                        "0.064347, 0.072051, 0.090406, 0.14947, 0.34041, 0.86756, 2.2771");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031130, 0.036832, 0.049712, 0.078710, 0.15061, 0.35029, 0.90702", \
-                        "0.031130, 0.036817, 0.049720, 0.078655, 0.15062, 0.35028, 0.90694", \
-                        "0.031161, 0.036818, 0.049721, 0.078734, 0.15062, 0.35041, 0.90697", \
-                        "0.031136, 0.036804, 0.049727, 0.078743, 0.15058, 0.35040, 0.90690", \
-                        "0.031131, 0.036835, 0.049690, 0.078732, 0.15063, 0.35022, 0.90697", \
-                        "0.031346, 0.037053, 0.050002, 0.079013, 0.15069, 0.35044, 0.90688", \
-                        "0.031271, 0.036974, 0.049918, 0.078969, 0.15101, 0.35104, 0.90762");
+                    values ("0.035063, 0.040881, 0.054576, 0.086560, 0.16780, 0.39270, 1.0156", \
+                        "0.035048, 0.040868, 0.054577, 0.086567, 0.16776, 0.39295, 1.0157", \
+                        "0.035047, 0.040907, 0.054572, 0.086531, 0.16779, 0.39288, 1.0154", \
+                        "0.035042, 0.040902, 0.054560, 0.086539, 0.16780, 0.39316, 1.0158", \
+                        "0.035029, 0.040891, 0.054572, 0.086552, 0.16766, 0.39293, 1.0162", \
+                        "0.035268, 0.041147, 0.054910, 0.086914, 0.16778, 0.39284, 1.0157", \
+                        "0.035200, 0.041077, 0.054803, 0.086891, 0.16821, 0.39369, 1.0172");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047777;
-            rise_capacitance : 0.0047778;
-            fall_capacitance : 0.0047776;
+            capacitance : 0.0048207;
+            rise_capacitance : 0.0048210;
+            fall_capacitance : 0.0048205;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12966;
+            max_capacitance : 0.11634;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051694, 0.059665, 0.079540, 0.12852, 0.25451, 0.58857, 1.4801", \
-                        "0.057040, 0.064955, 0.084819, 0.13381, 0.25986, 0.59398, 1.4855", \
-                        "0.069585, 0.077386, 0.097125, 0.14619, 0.27241, 0.60670, 1.4983", \
-                        "0.094520, 0.10241, 0.12207, 0.17101, 0.29742, 0.63188, 1.5236", \
-                        "0.13642, 0.14504, 0.16538, 0.21449, 0.34084, 0.67551, 1.5674", \
-                        "0.20916, 0.22016, 0.24276, 0.29218, 0.41818, 0.75296, 1.6450", \
-                        "0.34834, 0.36194, 0.38899, 0.43951, 0.56412, 0.89785, 1.7898");
+                    values ("0.058803, 0.067598, 0.089045, 0.14133, 0.27678, 0.63630, 1.5960", \
+                        "0.064113, 0.072860, 0.094327, 0.14666, 0.28220, 0.64171, 1.6014", \
+                        "0.076518, 0.085178, 0.10656, 0.15906, 0.29483, 0.65452, 1.6142", \
+                        "0.10137, 0.11008, 0.13134, 0.18380, 0.31978, 0.67971, 1.6396", \
+                        "0.14377, 0.15290, 0.17465, 0.22726, 0.36329, 0.72355, 1.6834", \
+                        "0.21781, 0.22857, 0.25162, 0.30413, 0.43985, 0.80027, 1.7605", \
+                        "0.35496, 0.36781, 0.39373, 0.44653, 0.58091, 0.94060, 1.9008");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23784, 0.24608, 0.26369, 0.29846, 0.36832, 0.52898, 0.94701", \
-                        "0.23917, 0.24739, 0.26498, 0.29973, 0.36959, 0.53028, 0.94834", \
-                        "0.24858, 0.25677, 0.27432, 0.30906, 0.37890, 0.53961, 0.95759", \
-                        "0.27674, 0.28493, 0.30249, 0.33719, 0.40702, 0.56775, 0.98567", \
-                        "0.33138, 0.33956, 0.35710, 0.39180, 0.46162, 0.62233, 1.0404", \
-                        "0.41305, 0.42128, 0.43891, 0.47381, 0.54405, 0.70505, 1.1231", \
-                        "0.53674, 0.54499, 0.56259, 0.59743, 0.66759, 0.82890, 1.2481");
+                    values ("0.24429, 0.25249, 0.27042, 0.30662, 0.38103, 0.55522, 1.0105", \
+                        "0.24538, 0.25359, 0.27153, 0.30770, 0.38211, 0.55638, 1.0116", \
+                        "0.25429, 0.26248, 0.28036, 0.31650, 0.39090, 0.56510, 1.0203", \
+                        "0.28174, 0.28995, 0.30781, 0.34392, 0.41830, 0.59256, 1.0478", \
+                        "0.33380, 0.34198, 0.35986, 0.39593, 0.47030, 0.64458, 1.0998", \
+                        "0.41112, 0.41939, 0.43735, 0.47367, 0.54858, 0.72309, 1.1783", \
+                        "0.52942, 0.53765, 0.55557, 0.59193, 0.66672, 0.84174, 1.2983");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025828, 0.035607, 0.061145, 0.12817, 0.30861, 0.79317, 2.0891", \
-                        "0.025859, 0.035629, 0.061184, 0.12817, 0.30865, 0.79327, 2.0890", \
-                        "0.025957, 0.035682, 0.061197, 0.12799, 0.30845, 0.79325, 2.0891", \
-                        "0.027770, 0.036951, 0.061716, 0.12818, 0.30865, 0.79345, 2.0891", \
-                        "0.033156, 0.041518, 0.064567, 0.12934, 0.30863, 0.79319, 2.0891", \
-                        "0.045310, 0.052795, 0.072313, 0.13153, 0.30926, 0.79380, 2.0892", \
-                        "0.060801, 0.068751, 0.085458, 0.13693, 0.31003, 0.79442, 2.0896");
+                    values ("0.032155, 0.042584, 0.069713, 0.14243, 0.33910, 0.86666, 2.2768", \
+                        "0.032146, 0.042546, 0.069700, 0.14232, 0.33886, 0.86671, 2.2768", \
+                        "0.032201, 0.042565, 0.069631, 0.14232, 0.33897, 0.86657, 2.2769", \
+                        "0.033770, 0.043714, 0.070103, 0.14223, 0.33914, 0.86683, 2.2769", \
+                        "0.038452, 0.047656, 0.072650, 0.14331, 0.33935, 0.86677, 2.2768", \
+                        "0.049327, 0.057236, 0.078719, 0.14518, 0.34005, 0.86714, 2.2770", \
+                        "0.063142, 0.070830, 0.088915, 0.14868, 0.34013, 0.86780, 2.2771");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031088, 0.036788, 0.049647, 0.078676, 0.15057, 0.35040, 0.90682", \
-                        "0.031092, 0.036771, 0.049670, 0.078677, 0.15057, 0.35041, 0.90703", \
-                        "0.031081, 0.036773, 0.049676, 0.078684, 0.15056, 0.35031, 0.90663", \
-                        "0.031085, 0.036772, 0.049680, 0.078670, 0.15059, 0.35031, 0.90690", \
-                        "0.031088, 0.036786, 0.049691, 0.078690, 0.15061, 0.35040, 0.90691", \
-                        "0.031319, 0.037070, 0.050048, 0.079249, 0.15131, 0.35069, 0.90704", \
-                        "0.031331, 0.037078, 0.050030, 0.079108, 0.15120, 0.35132, 0.90837");
+                    values ("0.035055, 0.040906, 0.054562, 0.086525, 0.16778, 0.39268, 1.0161", \
+                        "0.035039, 0.040890, 0.054558, 0.086536, 0.16778, 0.39303, 1.0158", \
+                        "0.035034, 0.040899, 0.054562, 0.086569, 0.16777, 0.39281, 1.0155", \
+                        "0.035029, 0.040833, 0.054557, 0.086538, 0.16777, 0.39314, 1.0160", \
+                        "0.034982, 0.040855, 0.054511, 0.086554, 0.16779, 0.39322, 1.0156", \
+                        "0.035316, 0.041232, 0.054991, 0.087203, 0.16853, 0.39319, 1.0158", \
+                        "0.035367, 0.041268, 0.055020, 0.087165, 0.16858, 0.39449, 1.0180");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.026301, 0.027778, 0.031584, 0.041432, 0.067291, 0.13615, 0.31987", \
-                        "0.026257, 0.027714, 0.031509, 0.041367, 0.067240, 0.13611, 0.31983", \
-                        "0.026449, 0.027877, 0.031644, 0.041513, 0.067441, 0.13634, 0.32004", \
-                        "0.027597, 0.028988, 0.032703, 0.042554, 0.068514, 0.13746, 0.32123", \
-                        "0.030996, 0.032326, 0.035959, 0.045720, 0.071663, 0.14067, 0.32449", \
-                        "0.039009, 0.040275, 0.043779, 0.053371, 0.079207, 0.14820, 0.33205", \
-                        "0.056891, 0.058047, 0.061385, 0.070732, 0.096278, 0.16505, 0.34890");
+                    values ("0.023382, 0.024841, 0.028634, 0.038443, 0.064274, 0.13312, 0.31682", \
+                        "0.023310, 0.024766, 0.028555, 0.038379, 0.064222, 0.13307, 0.31678", \
+                        "0.023501, 0.024932, 0.028708, 0.038563, 0.064452, 0.13332, 0.31705", \
+                        "0.024622, 0.026015, 0.029743, 0.039594, 0.065540, 0.13447, 0.31821", \
+                        "0.027800, 0.029135, 0.032784, 0.042557, 0.068507, 0.13749, 0.32127", \
+                        "0.035212, 0.036505, 0.040029, 0.049657, 0.075500, 0.14450, 0.32834", \
+                        "0.051560, 0.052757, 0.056144, 0.065552, 0.091138, 0.15994, 0.34379");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043550, 0.042210, 0.038695, 0.029275, 0.0037148, -0.065009, -0.24869", \
-                        "0.042497, 0.041155, 0.037633, 0.028202, 0.0026340, -0.066081, -0.24975", \
-                        "0.041536, 0.040185, 0.036658, 0.027219, 0.0016383, -0.067031, -0.25070", \
-                        "0.041004, 0.039662, 0.036134, 0.026689, 0.0011035, -0.067608, -0.25125", \
-                        "0.041599, 0.040252, 0.036718, 0.027258, 0.0016787, -0.067009, -0.25066", \
-                        "0.043290, 0.041942, 0.038402, 0.028933, 0.0033512, -0.065344, -0.24899", \
-                        "0.047186, 0.045836, 0.042294, 0.032823, 0.0072441, -0.061443, -0.24509");
+                    values ("0.040216, 0.038882, 0.035368, 0.025931, 0.00034760, -0.068378, -0.25206", \
+                        "0.039271, 0.037931, 0.034415, 0.024975, -0.00061449, -0.069336, -0.25301", \
+                        "0.038353, 0.037012, 0.033488, 0.024036, -0.0015559, -0.070274, -0.25395", \
+                        "0.037875, 0.036536, 0.033010, 0.023546, -0.0020506, -0.070768, -0.25444", \
+                        "0.038381, 0.037043, 0.033512, 0.024043, -0.0015592, -0.070258, -0.25393", \
+                        "0.039812, 0.038467, 0.034931, 0.025451, -0.00014381, -0.068858, -0.25250", \
+                        "0.043358, 0.042009, 0.038467, 0.028992, 0.0033905, -0.065312, -0.24897");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051694, 0.059665, 0.079540, 0.12852, 0.25451, 0.58857, 1.4801", \
-                        "0.057040, 0.064955, 0.084819, 0.13381, 0.25986, 0.59398, 1.4855", \
-                        "0.069585, 0.077386, 0.097125, 0.14619, 0.27241, 0.60670, 1.4983", \
-                        "0.094520, 0.10241, 0.12207, 0.17101, 0.29742, 0.63188, 1.5236", \
-                        "0.13642, 0.14504, 0.16538, 0.21449, 0.34084, 0.67551, 1.5674", \
-                        "0.20916, 0.22016, 0.24276, 0.29218, 0.41818, 0.75296, 1.6450", \
-                        "0.34834, 0.36194, 0.38899, 0.43951, 0.56412, 0.89785, 1.7898");
+                    values ("0.058803, 0.067598, 0.089045, 0.14133, 0.27678, 0.63630, 1.5960", \
+                        "0.064113, 0.072860, 0.094327, 0.14666, 0.28220, 0.64171, 1.6014", \
+                        "0.076518, 0.085178, 0.10656, 0.15906, 0.29483, 0.65452, 1.6142", \
+                        "0.10137, 0.11008, 0.13134, 0.18380, 0.31978, 0.67971, 1.6396", \
+                        "0.14377, 0.15290, 0.17465, 0.22726, 0.36329, 0.72355, 1.6834", \
+                        "0.21781, 0.22857, 0.25162, 0.30413, 0.43985, 0.80027, 1.7605", \
+                        "0.35496, 0.36781, 0.39373, 0.44653, 0.58091, 0.94060, 1.9008");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23784, 0.24608, 0.26369, 0.29846, 0.36832, 0.52898, 0.94701", \
-                        "0.23917, 0.24739, 0.26498, 0.29973, 0.36959, 0.53028, 0.94834", \
-                        "0.24858, 0.25677, 0.27432, 0.30906, 0.37890, 0.53961, 0.95759", \
-                        "0.27674, 0.28493, 0.30249, 0.33719, 0.40702, 0.56775, 0.98567", \
-                        "0.33138, 0.33956, 0.35710, 0.39180, 0.46162, 0.62233, 1.0404", \
-                        "0.41305, 0.42128, 0.43891, 0.47381, 0.54405, 0.70505, 1.1231", \
-                        "0.53674, 0.54499, 0.56259, 0.59743, 0.66759, 0.82890, 1.2481");
+                    values ("0.24429, 0.25249, 0.27042, 0.30662, 0.38103, 0.55522, 1.0105", \
+                        "0.24538, 0.25359, 0.27153, 0.30770, 0.38211, 0.55638, 1.0116", \
+                        "0.25429, 0.26248, 0.28036, 0.31650, 0.39090, 0.56510, 1.0203", \
+                        "0.28174, 0.28995, 0.30781, 0.34392, 0.41830, 0.59256, 1.0478", \
+                        "0.33380, 0.34198, 0.35986, 0.39593, 0.47030, 0.64458, 1.0998", \
+                        "0.41112, 0.41939, 0.43735, 0.47367, 0.54858, 0.72309, 1.1783", \
+                        "0.52942, 0.53765, 0.55557, 0.59193, 0.66672, 0.84174, 1.2983");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025828, 0.035607, 0.061145, 0.12817, 0.30861, 0.79317, 2.0891", \
-                        "0.025859, 0.035629, 0.061184, 0.12817, 0.30865, 0.79327, 2.0890", \
-                        "0.025957, 0.035682, 0.061197, 0.12799, 0.30845, 0.79325, 2.0891", \
-                        "0.027770, 0.036951, 0.061716, 0.12818, 0.30865, 0.79345, 2.0891", \
-                        "0.033156, 0.041518, 0.064567, 0.12934, 0.30863, 0.79319, 2.0891", \
-                        "0.045310, 0.052795, 0.072313, 0.13153, 0.30926, 0.79380, 2.0892", \
-                        "0.060801, 0.068751, 0.085458, 0.13693, 0.31003, 0.79442, 2.0896");
+                    values ("0.032155, 0.042584, 0.069713, 0.14243, 0.33910, 0.86666, 2.2768", \
+                        "0.032146, 0.042546, 0.069700, 0.14232, 0.33886, 0.86671, 2.2768", \
+                        "0.032201, 0.042565, 0.069631, 0.14232, 0.33897, 0.86657, 2.2769", \
+                        "0.033770, 0.043714, 0.070103, 0.14223, 0.33914, 0.86683, 2.2769", \
+                        "0.038452, 0.047656, 0.072650, 0.14331, 0.33935, 0.86677, 2.2768", \
+                        "0.049327, 0.057236, 0.078719, 0.14518, 0.34005, 0.86714, 2.2770", \
+                        "0.063142, 0.070830, 0.088915, 0.14868, 0.34013, 0.86780, 2.2771");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031088, 0.036788, 0.049647, 0.078676, 0.15057, 0.35040, 0.90682", \
-                        "0.031092, 0.036771, 0.049670, 0.078677, 0.15057, 0.35041, 0.90703", \
-                        "0.031081, 0.036773, 0.049676, 0.078684, 0.15056, 0.35031, 0.90663", \
-                        "0.031085, 0.036772, 0.049680, 0.078670, 0.15059, 0.35031, 0.90690", \
-                        "0.031088, 0.036786, 0.049691, 0.078690, 0.15061, 0.35040, 0.90691", \
-                        "0.031319, 0.037070, 0.050048, 0.079249, 0.15131, 0.35069, 0.90704", \
-                        "0.031331, 0.037078, 0.050030, 0.079108, 0.15120, 0.35132, 0.90837");
+                    values ("0.035055, 0.040906, 0.054562, 0.086525, 0.16778, 0.39268, 1.0161", \
+                        "0.035039, 0.040890, 0.054558, 0.086536, 0.16778, 0.39303, 1.0158", \
+                        "0.035034, 0.040899, 0.054562, 0.086569, 0.16777, 0.39281, 1.0155", \
+                        "0.035029, 0.040833, 0.054557, 0.086538, 0.16777, 0.39314, 1.0160", \
+                        "0.034982, 0.040855, 0.054511, 0.086554, 0.16779, 0.39322, 1.0156", \
+                        "0.035316, 0.041232, 0.054991, 0.087203, 0.16853, 0.39319, 1.0158", \
+                        "0.035367, 0.041268, 0.055020, 0.087165, 0.16858, 0.39449, 1.0180");
                 }
             }
         }

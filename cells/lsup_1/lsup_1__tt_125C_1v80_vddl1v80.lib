@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048259;
-            rise_capacitance : 0.0048221;
-            fall_capacitance : 0.0048296;
+            capacitance : 0.0048691;
+            rise_capacitance : 0.0048686;
+            fall_capacitance : 0.0048696;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12965;
+            max_capacitance : 0.11633;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046617, 0.054470, 0.074160, 0.12286, 0.24864, 0.58266, 1.4742", \
-                        "0.051367, 0.059160, 0.078815, 0.12760, 0.25353, 0.58759, 1.4791", \
-                        "0.061796, 0.069474, 0.089031, 0.13794, 0.26406, 0.59836, 1.4899", \
-                        "0.078722, 0.086558, 0.10625, 0.15511, 0.28149, 0.61587, 1.5075", \
-                        "0.10256, 0.11099, 0.13115, 0.18032, 0.30685, 0.64152, 1.5333", \
-                        "0.13405, 0.14445, 0.16656, 0.21601, 0.34223, 0.67719, 1.5691", \
-                        "0.17305, 0.18676, 0.21384, 0.26467, 0.38966, 0.72383, 1.6160");
+                    values ("0.053956, 0.062643, 0.083903, 0.13597, 0.27133, 0.63085, 1.5905", \
+                        "0.058655, 0.067308, 0.088581, 0.14074, 0.27621, 0.63568, 1.5954", \
+                        "0.068841, 0.077416, 0.098670, 0.15104, 0.28667, 0.64642, 1.6061", \
+                        "0.085623, 0.094331, 0.11577, 0.16819, 0.30415, 0.66406, 1.6237", \
+                        "0.10982, 0.11889, 0.14065, 0.19337, 0.32967, 0.68984, 1.6498", \
+                        "0.14266, 0.15312, 0.17612, 0.22881, 0.36474, 0.72542, 1.6855", \
+                        "0.18330, 0.19656, 0.22313, 0.27636, 0.41104, 0.77106, 1.7316");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22099, 0.22918, 0.24681, 0.28157, 0.35140, 0.51209, 0.93007", \
-                        "0.22121, 0.22944, 0.24702, 0.28177, 0.35159, 0.51229, 0.93029", \
-                        "0.22956, 0.23777, 0.25533, 0.29004, 0.35985, 0.52056, 0.93862", \
-                        "0.25374, 0.26196, 0.27950, 0.31419, 0.38400, 0.54468, 0.96276", \
-                        "0.29424, 0.30241, 0.31997, 0.35464, 0.42445, 0.58518, 1.0033", \
-                        "0.35391, 0.36219, 0.37984, 0.41475, 0.48509, 0.64654, 1.0645", \
-                        "0.45919, 0.46752, 0.48540, 0.52068, 0.59149, 0.75342, 1.1730");
+                    values ("0.22900, 0.23721, 0.25515, 0.29136, 0.36576, 0.53997, 0.99525", \
+                        "0.22891, 0.23713, 0.25506, 0.29124, 0.36564, 0.53988, 0.99510", \
+                        "0.23666, 0.24485, 0.26276, 0.29886, 0.37325, 0.54750, 1.0027", \
+                        "0.25985, 0.26804, 0.28591, 0.32200, 0.39637, 0.57064, 1.0259", \
+                        "0.29833, 0.30651, 0.32435, 0.36041, 0.43476, 0.60904, 1.0643", \
+                        "0.35567, 0.36394, 0.38193, 0.41832, 0.49330, 0.66838, 1.1235", \
+                        "0.45971, 0.46805, 0.48632, 0.52316, 0.59877, 0.77448, 1.2316");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025168, 0.035002, 0.060677, 0.12792, 0.30835, 0.79336, 2.0891", \
-                        "0.025200, 0.035026, 0.060687, 0.12792, 0.30825, 0.79333, 2.0887", \
-                        "0.025408, 0.035140, 0.060723, 0.12794, 0.30843, 0.79317, 2.0890", \
-                        "0.027241, 0.036647, 0.061517, 0.12802, 0.30857, 0.79332, 2.0890", \
-                        "0.031809, 0.040421, 0.063973, 0.12915, 0.30865, 0.79339, 2.0891", \
-                        "0.042494, 0.050187, 0.070485, 0.13133, 0.30957, 0.79393, 2.0892", \
-                        "0.058932, 0.067425, 0.084679, 0.13670, 0.30987, 0.79444, 2.0898");
+                    values ("0.031554, 0.041959, 0.069201, 0.14224, 0.33901, 0.86678, 2.2769", \
+                        "0.031554, 0.042014, 0.069288, 0.14214, 0.33877, 0.86665, 2.2769", \
+                        "0.031683, 0.042102, 0.069260, 0.14223, 0.33905, 0.86679, 2.2766", \
+                        "0.033473, 0.043647, 0.070228, 0.14230, 0.33899, 0.86668, 2.2770", \
+                        "0.037475, 0.046926, 0.072456, 0.14364, 0.33948, 0.86682, 2.2770", \
+                        "0.047241, 0.055554, 0.077819, 0.14516, 0.33981, 0.86738, 2.2770", \
+                        "0.063414, 0.071400, 0.089950, 0.14888, 0.34008, 0.86761, 2.2775");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031056, 0.036747, 0.049575, 0.078646, 0.15050, 0.35028, 0.90705", \
-                        "0.031061, 0.036764, 0.049641, 0.078647, 0.15059, 0.35039, 0.90705", \
-                        "0.031065, 0.036749, 0.049654, 0.078689, 0.15059, 0.35040, 0.90698", \
-                        "0.031067, 0.036767, 0.049657, 0.078700, 0.15058, 0.35041, 0.90703", \
-                        "0.031076, 0.036759, 0.049671, 0.078680, 0.15061, 0.35028, 0.90694", \
-                        "0.031376, 0.037102, 0.050063, 0.079266, 0.15165, 0.35110, 0.90677", \
-                        "0.031937, 0.037719, 0.050830, 0.080178, 0.15240, 0.35236, 0.90887");
+                    values ("0.035034, 0.040899, 0.054564, 0.086513, 0.16769, 0.39272, 1.0161", \
+                        "0.035029, 0.040866, 0.054561, 0.086562, 0.16777, 0.39311, 1.0158", \
+                        "0.035027, 0.040874, 0.054543, 0.086542, 0.16765, 0.39316, 1.0154", \
+                        "0.034997, 0.040871, 0.054548, 0.086565, 0.16780, 0.39322, 1.0158", \
+                        "0.034885, 0.040749, 0.054493, 0.086528, 0.16762, 0.39323, 1.0161", \
+                        "0.035414, 0.041314, 0.055099, 0.087344, 0.16899, 0.39368, 1.0154", \
+                        "0.036200, 0.042162, 0.056071, 0.088423, 0.16987, 0.39512, 1.0178");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025946, 0.027445, 0.031221, 0.041046, 0.066884, 0.13573, 0.31944", \
-                        "0.025843, 0.027308, 0.031093, 0.040942, 0.066800, 0.13566, 0.31938", \
-                        "0.025969, 0.027399, 0.031181, 0.041048, 0.066961, 0.13585, 0.31955", \
-                        "0.027072, 0.028471, 0.032188, 0.042051, 0.067997, 0.13694, 0.32070", \
-                        "0.030538, 0.031876, 0.035518, 0.045303, 0.071253, 0.14025, 0.32407", \
-                        "0.038991, 0.040256, 0.043782, 0.053425, 0.079303, 0.14829, 0.33216", \
-                        "0.058051, 0.059224, 0.062584, 0.071981, 0.097607, 0.16645, 0.35037");
+                    values ("0.023011, 0.024473, 0.028252, 0.038038, 0.063852, 0.13268, 0.31639", \
+                        "0.022898, 0.024355, 0.028138, 0.037945, 0.063777, 0.13262, 0.31633", \
+                        "0.023065, 0.024503, 0.028282, 0.038134, 0.064013, 0.13288, 0.31660", \
+                        "0.024166, 0.025560, 0.029295, 0.039147, 0.065091, 0.13400, 0.31774", \
+                        "0.027453, 0.028797, 0.032455, 0.042245, 0.068198, 0.13717, 0.32095", \
+                        "0.035442, 0.036722, 0.040268, 0.049925, 0.075810, 0.14480, 0.32864", \
+                        "0.053455, 0.054671, 0.058062, 0.067493, 0.093139, 0.16200, 0.34590");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046658, 0.045326, 0.041816, 0.032368, 0.0067965, -0.061905, -0.24558", \
-                        "0.045349, 0.043998, 0.040473, 0.031052, 0.0054787, -0.063236, -0.24691", \
-                        "0.044315, 0.042973, 0.039447, 0.030005, 0.0044235, -0.064291, -0.24796", \
-                        "0.044153, 0.042805, 0.039277, 0.029826, 0.0042371, -0.064467, -0.24811", \
-                        "0.045092, 0.043747, 0.040213, 0.030764, 0.0051784, -0.063516, -0.24720", \
-                        "0.047718, 0.046367, 0.042832, 0.033355, 0.0077672, -0.060921, -0.24454", \
-                        "0.055625, 0.054258, 0.050711, 0.041223, 0.015643, -0.053057, -0.23670");
+                    values ("0.043339, 0.042009, 0.038497, 0.029065, 0.0034793, -0.065244, -0.24893", \
+                        "0.042157, 0.040819, 0.037307, 0.027865, 0.0022737, -0.066447, -0.25012", \
+                        "0.041168, 0.039829, 0.036309, 0.026855, 0.0012529, -0.067466, -0.25114", \
+                        "0.041018, 0.039678, 0.036153, 0.026690, 0.0010856, -0.067627, -0.25130", \
+                        "0.041828, 0.040482, 0.036958, 0.027487, 0.0018828, -0.066816, -0.25048", \
+                        "0.044264, 0.042918, 0.039386, 0.029900, 0.0042934, -0.064404, -0.24803", \
+                        "0.051993, 0.050644, 0.047100, 0.037618, 0.012027, -0.056667, -0.24031");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_125C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046617, 0.054470, 0.074160, 0.12286, 0.24864, 0.58266, 1.4742", \
-                        "0.051367, 0.059160, 0.078815, 0.12760, 0.25353, 0.58759, 1.4791", \
-                        "0.061796, 0.069474, 0.089031, 0.13794, 0.26406, 0.59836, 1.4899", \
-                        "0.078722, 0.086558, 0.10625, 0.15511, 0.28149, 0.61587, 1.5075", \
-                        "0.10256, 0.11099, 0.13115, 0.18032, 0.30685, 0.64152, 1.5333", \
-                        "0.13405, 0.14445, 0.16656, 0.21601, 0.34223, 0.67719, 1.5691", \
-                        "0.17305, 0.18676, 0.21384, 0.26467, 0.38966, 0.72383, 1.6160");
+                    values ("0.053956, 0.062643, 0.083903, 0.13597, 0.27133, 0.63085, 1.5905", \
+                        "0.058655, 0.067308, 0.088581, 0.14074, 0.27621, 0.63568, 1.5954", \
+                        "0.068841, 0.077416, 0.098670, 0.15104, 0.28667, 0.64642, 1.6061", \
+                        "0.085623, 0.094331, 0.11577, 0.16819, 0.30415, 0.66406, 1.6237", \
+                        "0.10982, 0.11889, 0.14065, 0.19337, 0.32967, 0.68984, 1.6498", \
+                        "0.14266, 0.15312, 0.17612, 0.22881, 0.36474, 0.72542, 1.6855", \
+                        "0.18330, 0.19656, 0.22313, 0.27636, 0.41104, 0.77106, 1.7316");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.22099, 0.22918, 0.24681, 0.28157, 0.35140, 0.51209, 0.93007", \
-                        "0.22121, 0.22944, 0.24702, 0.28177, 0.35159, 0.51229, 0.93029", \
-                        "0.22956, 0.23777, 0.25533, 0.29004, 0.35985, 0.52056, 0.93862", \
-                        "0.25374, 0.26196, 0.27950, 0.31419, 0.38400, 0.54468, 0.96276", \
-                        "0.29424, 0.30241, 0.31997, 0.35464, 0.42445, 0.58518, 1.0033", \
-                        "0.35391, 0.36219, 0.37984, 0.41475, 0.48509, 0.64654, 1.0645", \
-                        "0.45919, 0.46752, 0.48540, 0.52068, 0.59149, 0.75342, 1.1730");
+                    values ("0.22900, 0.23721, 0.25515, 0.29136, 0.36576, 0.53997, 0.99525", \
+                        "0.22891, 0.23713, 0.25506, 0.29124, 0.36564, 0.53988, 0.99510", \
+                        "0.23666, 0.24485, 0.26276, 0.29886, 0.37325, 0.54750, 1.0027", \
+                        "0.25985, 0.26804, 0.28591, 0.32200, 0.39637, 0.57064, 1.0259", \
+                        "0.29833, 0.30651, 0.32435, 0.36041, 0.43476, 0.60904, 1.0643", \
+                        "0.35567, 0.36394, 0.38193, 0.41832, 0.49330, 0.66838, 1.1235", \
+                        "0.45971, 0.46805, 0.48632, 0.52316, 0.59877, 0.77448, 1.2316");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025168, 0.035002, 0.060677, 0.12792, 0.30835, 0.79336, 2.0891", \
-                        "0.025200, 0.035026, 0.060687, 0.12792, 0.30825, 0.79333, 2.0887", \
-                        "0.025408, 0.035140, 0.060723, 0.12794, 0.30843, 0.79317, 2.0890", \
-                        "0.027241, 0.036647, 0.061517, 0.12802, 0.30857, 0.79332, 2.0890", \
-                        "0.031809, 0.040421, 0.063973, 0.12915, 0.30865, 0.79339, 2.0891", \
-                        "0.042494, 0.050187, 0.070485, 0.13133, 0.30957, 0.79393, 2.0892", \
-                        "0.058932, 0.067425, 0.084679, 0.13670, 0.30987, 0.79444, 2.0898");
+                    values ("0.031554, 0.041959, 0.069201, 0.14224, 0.33901, 0.86678, 2.2769", \
+                        "0.031554, 0.042014, 0.069288, 0.14214, 0.33877, 0.86665, 2.2769", \
+                        "0.031683, 0.042102, 0.069260, 0.14223, 0.33905, 0.86679, 2.2766", \
+                        "0.033473, 0.043647, 0.070228, 0.14230, 0.33899, 0.86668, 2.2770", \
+                        "0.037475, 0.046926, 0.072456, 0.14364, 0.33948, 0.86682, 2.2770", \
+                        "0.047241, 0.055554, 0.077819, 0.14516, 0.33981, 0.86738, 2.2770", \
+                        "0.063414, 0.071400, 0.089950, 0.14888, 0.34008, 0.86761, 2.2775");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031056, 0.036747, 0.049575, 0.078646, 0.15050, 0.35028, 0.90705", \
-                        "0.031061, 0.036764, 0.049641, 0.078647, 0.15059, 0.35039, 0.90705", \
-                        "0.031065, 0.036749, 0.049654, 0.078689, 0.15059, 0.35040, 0.90698", \
-                        "0.031067, 0.036767, 0.049657, 0.078700, 0.15058, 0.35041, 0.90703", \
-                        "0.031076, 0.036759, 0.049671, 0.078680, 0.15061, 0.35028, 0.90694", \
-                        "0.031376, 0.037102, 0.050063, 0.079266, 0.15165, 0.35110, 0.90677", \
-                        "0.031937, 0.037719, 0.050830, 0.080178, 0.15240, 0.35236, 0.90887");
+                    values ("0.035034, 0.040899, 0.054564, 0.086513, 0.16769, 0.39272, 1.0161", \
+                        "0.035029, 0.040866, 0.054561, 0.086562, 0.16777, 0.39311, 1.0158", \
+                        "0.035027, 0.040874, 0.054543, 0.086542, 0.16765, 0.39316, 1.0154", \
+                        "0.034997, 0.040871, 0.054548, 0.086565, 0.16780, 0.39322, 1.0158", \
+                        "0.034885, 0.040749, 0.054493, 0.086528, 0.16762, 0.39323, 1.0161", \
+                        "0.035414, 0.041314, 0.055099, 0.087344, 0.16899, 0.39368, 1.0154", \
+                        "0.036200, 0.042162, 0.056071, 0.088423, 0.16987, 0.39512, 1.0178");
                 }
             }
         }

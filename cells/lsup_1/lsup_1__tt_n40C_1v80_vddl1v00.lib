@@ -52,7 +52,7 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v00") {
     }
     cell ("gatelabs__lsup_1") {
         area : 45.043;
-        cell_leakage_power : 0.019328;
+        cell_leakage_power : 0.019329;
         leakage_power () {
             value : 0.020648;
             when : "!A";
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0038634;
-            rise_capacitance : 0.0042253;
-            fall_capacitance : 0.0035016;
+            capacitance : 0.0039322;
+            rise_capacitance : 0.0042703;
+            fall_capacitance : 0.0035941;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.10993;
+            max_capacitance : 0.099222;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31247, 0.33544, 0.37390, 0.43566, 0.58826, 0.99485, 2.0795", \
-                        "0.31963, 0.34274, 0.38120, 0.44294, 0.59558, 1.0021, 2.0868", \
-                        "0.33778, 0.36100, 0.39913, 0.46088, 0.61346, 1.0201, 2.1047", \
-                        "0.38312, 0.40620, 0.44437, 0.50620, 0.65861, 1.0652, 2.1499", \
-                        "0.49377, 0.51641, 0.55454, 0.61594, 0.76839, 1.1750, 2.2597", \
-                        "0.76978, 0.79217, 0.83016, 0.89155, 1.0437, 1.4502, 2.5351", \
-                        "1.4373, 1.4597, 1.4974, 1.5586, 1.7104, 2.1168, 3.2019");
+                    values ("0.32257, 0.34267, 0.37816, 0.44280, 0.60782, 1.0463, 2.2149", \
+                        "0.33043, 0.35035, 0.38569, 0.45032, 0.61539, 1.0539, 2.2223", \
+                        "0.34901, 0.36911, 0.40429, 0.46884, 0.63395, 1.0724, 2.2409", \
+                        "0.39467, 0.41450, 0.44985, 0.51427, 0.67938, 1.1178, 2.2864", \
+                        "0.50320, 0.52290, 0.55801, 0.62221, 0.78724, 1.2257, 2.3942", \
+                        "0.76848, 0.78803, 0.82250, 0.88672, 1.0514, 1.4897, 2.6585", \
+                        "1.4138, 1.4330, 1.4674, 1.5314, 1.6956, 2.1337, 3.3028");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("5.8022, 5.8100, 5.8254, 5.8549, 5.9128, 6.0447, 6.3731", \
-                        "5.7950, 5.8026, 5.8182, 5.8476, 5.9056, 6.0374, 6.3662", \
-                        "5.7865, 5.7942, 5.8102, 5.8399, 5.8977, 6.0293, 6.3579", \
-                        "5.7944, 5.8020, 5.8168, 5.8470, 5.9045, 6.0371, 6.3651", \
-                        "5.8655, 5.8731, 5.8882, 5.9183, 5.9759, 6.1085, 6.4364", \
-                        "6.0998, 6.1069, 6.1204, 6.1514, 6.2076, 6.3455, 6.6708", \
-                        "6.6962, 6.7039, 6.7198, 6.7486, 6.8056, 6.9433, 7.2701");
+                    values ("5.1847, 5.1924, 5.2079, 5.2391, 5.3011, 5.4467, 5.8138", \
+                        "5.1774, 5.1852, 5.2010, 5.2321, 5.2946, 5.4399, 5.8070", \
+                        "5.1708, 5.1784, 5.1945, 5.2257, 5.2883, 5.4336, 5.8005", \
+                        "5.1812, 5.1889, 5.2048, 5.2357, 5.2977, 5.4441, 5.8112", \
+                        "5.2565, 5.2638, 5.2791, 5.3101, 5.3720, 5.5192, 5.8851", \
+                        "5.4920, 5.4983, 5.5148, 5.5460, 5.6080, 5.7581, 6.1219", \
+                        "6.0920, 6.0995, 6.1152, 6.1457, 6.2087, 6.3580, 6.7233");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10296, 0.10619, 0.11156, 0.16014, 0.36311, 0.93375, 2.4602", \
-                        "0.10303, 0.10581, 0.11138, 0.16004, 0.36316, 0.93383, 2.4602", \
-                        "0.10268, 0.10577, 0.11126, 0.16002, 0.36332, 0.93382, 2.4603", \
-                        "0.10231, 0.10547, 0.11110, 0.16001, 0.36327, 0.93382, 2.4602", \
-                        "0.10105, 0.10448, 0.11044, 0.15985, 0.36334, 0.93373, 2.4601", \
-                        "0.099492, 0.10301, 0.10985, 0.15978, 0.36341, 0.93387, 2.4600", \
-                        "0.099769, 0.10323, 0.11004, 0.15988, 0.36340, 0.93403, 2.4602");
+                    values ("0.094798, 0.098601, 0.10947, 0.17146, 0.39620, 1.0137, 2.6644", \
+                        "0.094384, 0.098032, 0.10911, 0.17141, 0.39622, 1.0135, 2.6645", \
+                        "0.093770, 0.097697, 0.10890, 0.17134, 0.39623, 1.0136, 2.6643", \
+                        "0.093531, 0.097207, 0.10872, 0.17138, 0.39625, 1.0137, 2.6645", \
+                        "0.092343, 0.096307, 0.10811, 0.17126, 0.39613, 1.0138, 2.6646", \
+                        "0.091063, 0.095136, 0.10727, 0.17105, 0.39606, 1.0138, 2.6645", \
+                        "0.089846, 0.094169, 0.10684, 0.17093, 0.39642, 1.0138, 2.6647");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028922, 0.033503, 0.043716, 0.066398, 0.12120, 0.27135, 0.69455", \
-                        "0.028975, 0.033514, 0.043721, 0.066431, 0.12117, 0.27137, 0.69455", \
-                        "0.028994, 0.033481, 0.043669, 0.066439, 0.12118, 0.27137, 0.69453", \
-                        "0.028998, 0.033467, 0.043680, 0.066402, 0.12120, 0.27137, 0.69448", \
-                        "0.028984, 0.033562, 0.043771, 0.066466, 0.12122, 0.27136, 0.69456", \
-                        "0.029027, 0.033561, 0.043775, 0.066470, 0.12122, 0.27137, 0.69456", \
-                        "0.029036, 0.033626, 0.043771, 0.066467, 0.12120, 0.27138, 0.69456");
+                    values ("0.032131, 0.036825, 0.047711, 0.073072, 0.13622, 0.31003, 0.79474", \
+                        "0.032122, 0.036831, 0.047745, 0.073066, 0.13622, 0.31000, 0.79466", \
+                        "0.032229, 0.036825, 0.047717, 0.073075, 0.13629, 0.31005, 0.79471", \
+                        "0.032251, 0.036848, 0.047718, 0.073047, 0.13629, 0.31004, 0.79473", \
+                        "0.032298, 0.036841, 0.047727, 0.073068, 0.13624, 0.31004, 0.79473", \
+                        "0.032150, 0.036847, 0.047688, 0.073083, 0.13630, 0.31003, 0.79474", \
+                        "0.032208, 0.036899, 0.047707, 0.073067, 0.13628, 0.31005, 0.79473");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.050078, 0.051194, 0.054604, 0.064196, 0.090128, 0.15912, 0.34297", \
-                        "0.049885, 0.051002, 0.054418, 0.064018, 0.089937, 0.15894, 0.34279", \
-                        "0.049661, 0.050780, 0.054180, 0.063783, 0.089695, 0.15872, 0.34256", \
-                        "0.049708, 0.050826, 0.054249, 0.063856, 0.089741, 0.15876, 0.34261", \
-                        "0.050734, 0.051864, 0.055295, 0.064873, 0.090756, 0.15977, 0.34364", \
-                        "0.056372, 0.057519, 0.060944, 0.070526, 0.096337, 0.16538, 0.34929", \
-                        "0.074234, 0.075382, 0.078780, 0.088317, 0.11408, 0.18304, 0.36700");
+                    values ("0.044077, 0.045353, 0.048922, 0.058639, 0.084608, 0.15364, 0.33745", \
+                        "0.043850, 0.045125, 0.048697, 0.058416, 0.084394, 0.15342, 0.33723", \
+                        "0.043629, 0.044914, 0.048477, 0.058190, 0.084175, 0.15320, 0.33702", \
+                        "0.043688, 0.044971, 0.048554, 0.058257, 0.084226, 0.15325, 0.33708", \
+                        "0.044514, 0.045793, 0.049376, 0.059054, 0.085014, 0.15404, 0.33787", \
+                        "0.048591, 0.049878, 0.053448, 0.063134, 0.089029, 0.15806, 0.34195", \
+                        "0.062649, 0.063934, 0.067493, 0.077143, 0.10296, 0.17192, 0.35589");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.20725, 0.20599, 0.20247, 0.19297, 0.16742, 0.099140, -0.084635", \
-                        "0.20588, 0.20465, 0.20113, 0.19165, 0.16606, 0.097786, -0.085949", \
-                        "0.20346, 0.20218, 0.19871, 0.18926, 0.16366, 0.095415, -0.088394", \
-                        "0.20012, 0.19884, 0.19536, 0.18590, 0.16034, 0.092055, -0.091746", \
-                        "0.19675, 0.19546, 0.19197, 0.18248, 0.15693, 0.088678, -0.095174", \
-                        "0.19404, 0.19274, 0.18924, 0.17976, 0.15418, 0.085973, -0.097854", \
-                        "0.19183, 0.19049, 0.18705, 0.17759, 0.15196, 0.083738, -0.10002");
+                    values ("0.17065, 0.16938, 0.16588, 0.15644, 0.13083, 0.062477, -0.12131", \
+                        "0.16934, 0.16808, 0.16461, 0.15516, 0.12959, 0.061208, -0.12258", \
+                        "0.16715, 0.16586, 0.16240, 0.15297, 0.12741, 0.059026, -0.12478", \
+                        "0.16414, 0.16285, 0.15936, 0.14993, 0.12434, 0.055987, -0.12779", \
+                        "0.16109, 0.15980, 0.15630, 0.14680, 0.12124, 0.052912, -0.13092", \
+                        "0.15860, 0.15730, 0.15381, 0.14432, 0.11873, 0.050434, -0.13337", \
+                        "0.15658, 0.15534, 0.15183, 0.14233, 0.11685, 0.048407, -0.13535");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.31247, 0.33544, 0.37390, 0.43566, 0.58826, 0.99485, 2.0795", \
-                        "0.31963, 0.34274, 0.38120, 0.44294, 0.59558, 1.0021, 2.0868", \
-                        "0.33778, 0.36100, 0.39913, 0.46088, 0.61346, 1.0201, 2.1047", \
-                        "0.38312, 0.40620, 0.44437, 0.50620, 0.65861, 1.0652, 2.1499", \
-                        "0.49377, 0.51641, 0.55454, 0.61594, 0.76839, 1.1750, 2.2597", \
-                        "0.76978, 0.79217, 0.83016, 0.89155, 1.0437, 1.4502, 2.5351", \
-                        "1.4373, 1.4597, 1.4974, 1.5586, 1.7104, 2.1168, 3.2019");
+                    values ("0.32257, 0.34267, 0.37816, 0.44280, 0.60782, 1.0463, 2.2149", \
+                        "0.33043, 0.35035, 0.38569, 0.45032, 0.61539, 1.0539, 2.2223", \
+                        "0.34901, 0.36911, 0.40429, 0.46884, 0.63395, 1.0724, 2.2409", \
+                        "0.39467, 0.41450, 0.44985, 0.51427, 0.67938, 1.1178, 2.2864", \
+                        "0.50320, 0.52290, 0.55801, 0.62221, 0.78724, 1.2257, 2.3942", \
+                        "0.76848, 0.78803, 0.82250, 0.88672, 1.0514, 1.4897, 2.6585", \
+                        "1.4138, 1.4330, 1.4674, 1.5314, 1.6956, 2.1337, 3.3028");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("5.8022, 5.8100, 5.8254, 5.8549, 5.9128, 6.0447, 6.3731", \
-                        "5.7950, 5.8026, 5.8182, 5.8476, 5.9056, 6.0374, 6.3662", \
-                        "5.7865, 5.7942, 5.8102, 5.8399, 5.8977, 6.0293, 6.3579", \
-                        "5.7944, 5.8020, 5.8168, 5.8470, 5.9045, 6.0371, 6.3651", \
-                        "5.8655, 5.8731, 5.8882, 5.9183, 5.9759, 6.1085, 6.4364", \
-                        "6.0998, 6.1069, 6.1204, 6.1514, 6.2076, 6.3455, 6.6708", \
-                        "6.6962, 6.7039, 6.7198, 6.7486, 6.8056, 6.9433, 7.2701");
+                    values ("5.1847, 5.1924, 5.2079, 5.2391, 5.3011, 5.4467, 5.8138", \
+                        "5.1774, 5.1852, 5.2010, 5.2321, 5.2946, 5.4399, 5.8070", \
+                        "5.1708, 5.1784, 5.1945, 5.2257, 5.2883, 5.4336, 5.8005", \
+                        "5.1812, 5.1889, 5.2048, 5.2357, 5.2977, 5.4441, 5.8112", \
+                        "5.2565, 5.2638, 5.2791, 5.3101, 5.3720, 5.5192, 5.8851", \
+                        "5.4920, 5.4983, 5.5148, 5.5460, 5.6080, 5.7581, 6.1219", \
+                        "6.0920, 6.0995, 6.1152, 6.1457, 6.2087, 6.3580, 6.7233");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.10296, 0.10619, 0.11156, 0.16014, 0.36311, 0.93375, 2.4602", \
-                        "0.10303, 0.10581, 0.11138, 0.16004, 0.36316, 0.93383, 2.4602", \
-                        "0.10268, 0.10577, 0.11126, 0.16002, 0.36332, 0.93382, 2.4603", \
-                        "0.10231, 0.10547, 0.11110, 0.16001, 0.36327, 0.93382, 2.4602", \
-                        "0.10105, 0.10448, 0.11044, 0.15985, 0.36334, 0.93373, 2.4601", \
-                        "0.099492, 0.10301, 0.10985, 0.15978, 0.36341, 0.93387, 2.4600", \
-                        "0.099769, 0.10323, 0.11004, 0.15988, 0.36340, 0.93403, 2.4602");
+                    values ("0.094798, 0.098601, 0.10947, 0.17146, 0.39620, 1.0137, 2.6644", \
+                        "0.094384, 0.098032, 0.10911, 0.17141, 0.39622, 1.0135, 2.6645", \
+                        "0.093770, 0.097697, 0.10890, 0.17134, 0.39623, 1.0136, 2.6643", \
+                        "0.093531, 0.097207, 0.10872, 0.17138, 0.39625, 1.0137, 2.6645", \
+                        "0.092343, 0.096307, 0.10811, 0.17126, 0.39613, 1.0138, 2.6646", \
+                        "0.091063, 0.095136, 0.10727, 0.17105, 0.39606, 1.0138, 2.6645", \
+                        "0.089846, 0.094169, 0.10684, 0.17093, 0.39642, 1.0138, 2.6647");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028922, 0.033503, 0.043716, 0.066398, 0.12120, 0.27135, 0.69455", \
-                        "0.028975, 0.033514, 0.043721, 0.066431, 0.12117, 0.27137, 0.69455", \
-                        "0.028994, 0.033481, 0.043669, 0.066439, 0.12118, 0.27137, 0.69453", \
-                        "0.028998, 0.033467, 0.043680, 0.066402, 0.12120, 0.27137, 0.69448", \
-                        "0.028984, 0.033562, 0.043771, 0.066466, 0.12122, 0.27136, 0.69456", \
-                        "0.029027, 0.033561, 0.043775, 0.066470, 0.12122, 0.27137, 0.69456", \
-                        "0.029036, 0.033626, 0.043771, 0.066467, 0.12120, 0.27138, 0.69456");
+                    values ("0.032131, 0.036825, 0.047711, 0.073072, 0.13622, 0.31003, 0.79474", \
+                        "0.032122, 0.036831, 0.047745, 0.073066, 0.13622, 0.31000, 0.79466", \
+                        "0.032229, 0.036825, 0.047717, 0.073075, 0.13629, 0.31005, 0.79471", \
+                        "0.032251, 0.036848, 0.047718, 0.073047, 0.13629, 0.31004, 0.79473", \
+                        "0.032298, 0.036841, 0.047727, 0.073068, 0.13624, 0.31004, 0.79473", \
+                        "0.032150, 0.036847, 0.047688, 0.073083, 0.13630, 0.31003, 0.79474", \
+                        "0.032208, 0.036899, 0.047707, 0.073067, 0.13628, 0.31005, 0.79473");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0043641;
-            rise_capacitance : 0.0043652;
-            fall_capacitance : 0.0043631;
+            capacitance : 0.0044089;
+            rise_capacitance : 0.0044075;
+            fall_capacitance : 0.0044103;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.10996;
+            max_capacitance : 0.099253;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.085064, 0.094802, 0.11884, 0.17795, 0.33136, 0.73795, 1.8222", \
-                        "0.092343, 0.10207, 0.12608, 0.18519, 0.33869, 0.74522, 1.8295", \
-                        "0.10967, 0.11939, 0.14333, 0.20234, 0.35588, 0.76243, 1.8468", \
-                        "0.15155, 0.16118, 0.18493, 0.24373, 0.39730, 0.80412, 1.8886", \
-                        "0.25278, 0.26235, 0.28592, 0.34451, 0.49803, 0.90508, 1.9898", \
-                        "0.47770, 0.48859, 0.51277, 0.57107, 0.72419, 1.1313, 2.2163", \
-                        "0.96644, 0.98045, 1.0074, 1.0658, 1.2185, 1.6252, 2.7104");
+                    values ("0.096032, 0.10656, 0.13224, 0.19549, 0.36055, 0.79843, 1.9665", \
+                        "0.10352, 0.11406, 0.13970, 0.20299, 0.36813, 0.80593, 1.9740", \
+                        "0.12102, 0.13154, 0.15710, 0.22036, 0.38555, 0.82349, 1.9915", \
+                        "0.16276, 0.17317, 0.19855, 0.26163, 0.42698, 0.86516, 2.0334", \
+                        "0.26370, 0.27399, 0.29918, 0.36206, 0.52747, 0.96591, 2.1345", \
+                        "0.48825, 0.49916, 0.52460, 0.58723, 0.75233, 1.1909, 2.3597", \
+                        "0.96593, 0.97921, 1.0063, 1.0688, 1.2337, 1.6720, 2.8410");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63362, 0.64122, 0.65675, 0.68644, 0.74438, 0.87322, 1.2031", \
-                        "0.63752, 0.64512, 0.66065, 0.69037, 0.74827, 0.87714, 1.2071", \
-                        "0.65174, 0.65930, 0.67484, 0.70448, 0.76244, 0.89124, 1.2213", \
-                        "0.69364, 0.70125, 0.71677, 0.74641, 0.80437, 0.93323, 1.2632", \
-                        "0.80034, 0.80787, 0.82334, 0.85289, 0.91073, 1.0394, 1.3693", \
-                        "1.0535, 1.0609, 1.0765, 1.1061, 1.1639, 1.2925, 1.6221", \
-                        "1.6442, 1.6517, 1.6672, 1.6969, 1.7548, 1.8835, 2.2129");
+                    values ("0.60419, 0.61162, 0.62745, 0.65858, 0.72113, 0.86387, 1.2323", \
+                        "0.60846, 0.61595, 0.63174, 0.66286, 0.72549, 0.86812, 1.2366", \
+                        "0.62304, 0.63055, 0.64634, 0.67746, 0.74004, 0.88268, 1.2513", \
+                        "0.66498, 0.67246, 0.68833, 0.71938, 0.78198, 0.92469, 1.2932", \
+                        "0.77145, 0.77893, 0.79467, 0.82561, 0.88810, 1.0306, 1.3991", \
+                        "1.0241, 1.0315, 1.0473, 1.0783, 1.1407, 1.2831, 1.6515", \
+                        "1.6137, 1.6211, 1.6369, 1.6679, 1.7304, 1.8729, 2.2411");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031850, 0.042616, 0.071316, 0.14927, 0.36228, 0.93329, 2.4598", \
-                        "0.031818, 0.042644, 0.071286, 0.14925, 0.36225, 0.93330, 2.4597", \
-                        "0.031772, 0.042591, 0.071271, 0.14940, 0.36227, 0.93344, 2.4598", \
-                        "0.031762, 0.042568, 0.071254, 0.14939, 0.36231, 0.93348, 2.4596", \
-                        "0.032820, 0.043155, 0.071376, 0.14940, 0.36232, 0.93337, 2.4597", \
-                        "0.042169, 0.050259, 0.074466, 0.14983, 0.36236, 0.93340, 2.4596", \
-                        "0.057942, 0.063773, 0.082641, 0.15151, 0.36267, 0.93350, 2.4600");
+                    values ("0.038441, 0.049756, 0.080173, 0.16486, 0.39560, 1.0134, 2.6641", \
+                        "0.038430, 0.049662, 0.080170, 0.16484, 0.39549, 1.0134, 2.6640", \
+                        "0.038435, 0.049674, 0.080175, 0.16469, 0.39558, 1.0132, 2.6641", \
+                        "0.038375, 0.049693, 0.080243, 0.16470, 0.39547, 1.0132, 2.6643", \
+                        "0.038708, 0.049930, 0.080279, 0.16490, 0.39566, 1.0132, 2.6643", \
+                        "0.045123, 0.054582, 0.082383, 0.16513, 0.39565, 1.0134, 2.6641", \
+                        "0.059075, 0.066049, 0.088380, 0.16648, 0.39614, 1.0134, 2.6640");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028350, 0.032962, 0.043164, 0.065921, 0.12089, 0.27128, 0.69458", \
-                        "0.028403, 0.032877, 0.043128, 0.065881, 0.12086, 0.27128, 0.69458", \
-                        "0.028419, 0.032972, 0.043136, 0.065894, 0.12090, 0.27128, 0.69458", \
-                        "0.028354, 0.032956, 0.043127, 0.065941, 0.12089, 0.27129, 0.69455", \
-                        "0.028407, 0.032970, 0.043119, 0.065933, 0.12091, 0.27128, 0.69458", \
-                        "0.028455, 0.032994, 0.043170, 0.065944, 0.12092, 0.27128, 0.69457", \
-                        "0.028347, 0.032967, 0.043160, 0.065958, 0.12093, 0.27128, 0.69459");
+                    values ("0.032076, 0.036667, 0.047505, 0.072858, 0.13616, 0.31005, 0.79473", \
+                        "0.032136, 0.036670, 0.047486, 0.072870, 0.13617, 0.31004, 0.79475", \
+                        "0.032108, 0.036645, 0.047468, 0.072894, 0.13619, 0.31006, 0.79471", \
+                        "0.032129, 0.036690, 0.047479, 0.072879, 0.13616, 0.31004, 0.79469", \
+                        "0.032017, 0.036593, 0.047490, 0.072900, 0.13622, 0.31001, 0.79476", \
+                        "0.032097, 0.036595, 0.047518, 0.072916, 0.13616, 0.31005, 0.79470", \
+                        "0.032076, 0.036659, 0.047491, 0.072920, 0.13616, 0.31003, 0.79476");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027565, 0.028973, 0.032732, 0.042606, 0.068555, 0.13746, 0.32121", \
-                        "0.027499, 0.028907, 0.032665, 0.042535, 0.068491, 0.13739, 0.32113", \
-                        "0.027550, 0.028956, 0.032700, 0.042555, 0.068511, 0.13744, 0.32119", \
-                        "0.028201, 0.029600, 0.033317, 0.043132, 0.069097, 0.13805, 0.32183", \
-                        "0.031594, 0.032967, 0.036658, 0.046443, 0.072397, 0.14142, 0.32525", \
-                        "0.040779, 0.042117, 0.045743, 0.055470, 0.081389, 0.15043, 0.33434", \
-                        "0.061028, 0.062308, 0.065859, 0.075523, 0.10136, 0.17035, 0.35430");
+                    values ("0.024600, 0.026019, 0.029792, 0.039643, 0.065554, 0.13443, 0.31815", \
+                        "0.024531, 0.025953, 0.029721, 0.039580, 0.065498, 0.13437, 0.31809", \
+                        "0.024574, 0.025994, 0.029750, 0.039600, 0.065539, 0.13442, 0.31815", \
+                        "0.025201, 0.026606, 0.030327, 0.040150, 0.066107, 0.13503, 0.31878", \
+                        "0.028228, 0.029619, 0.033314, 0.043106, 0.069070, 0.13806, 0.32186", \
+                        "0.036317, 0.037670, 0.041328, 0.051072, 0.077005, 0.14604, 0.32991", \
+                        "0.053212, 0.054542, 0.058154, 0.067831, 0.093695, 0.16268, 0.34662");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.045478, 0.044202, 0.040775, 0.031407, 0.0058946, -0.062796, -0.24651", \
-                        "0.044868, 0.043601, 0.040156, 0.030814, 0.0052854, -0.063418, -0.24710", \
-                        "0.044123, 0.042860, 0.039413, 0.030040, 0.0045281, -0.064169, -0.24786", \
-                        "0.043463, 0.042206, 0.038751, 0.029375, 0.0038476, -0.064850, -0.24855", \
-                        "0.042963, 0.041696, 0.038260, 0.028891, 0.0033406, -0.065357, -0.24905", \
-                        "0.042598, 0.041325, 0.037903, 0.028522, 0.0029624, -0.065720, -0.24942", \
-                        "0.042311, 0.041029, 0.037594, 0.028200, 0.0026468, -0.066035, -0.24973");
+                    values ("0.040240, 0.038961, 0.035531, 0.026145, 0.00059729, -0.068101, -0.25182", \
+                        "0.039717, 0.038453, 0.035018, 0.025631, 0.000089580, -0.068614, -0.25233", \
+                        "0.039062, 0.037791, 0.034349, 0.024966, -0.00058788, -0.069292, -0.25300", \
+                        "0.038443, 0.037166, 0.033720, 0.024327, -0.0012280, -0.069922, -0.25363", \
+                        "0.037984, 0.036714, 0.033265, 0.023853, -0.0017040, -0.070419, -0.25410", \
+                        "0.037638, 0.036361, 0.032918, 0.023503, -0.0020634, -0.070771, -0.25446", \
+                        "0.037357, 0.036084, 0.032637, 0.023224, -0.0023395, -0.071050, -0.25473");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.085064, 0.094802, 0.11884, 0.17795, 0.33136, 0.73795, 1.8222", \
-                        "0.092343, 0.10207, 0.12608, 0.18519, 0.33869, 0.74522, 1.8295", \
-                        "0.10967, 0.11939, 0.14333, 0.20234, 0.35588, 0.76243, 1.8468", \
-                        "0.15155, 0.16118, 0.18493, 0.24373, 0.39730, 0.80412, 1.8886", \
-                        "0.25278, 0.26235, 0.28592, 0.34451, 0.49803, 0.90508, 1.9898", \
-                        "0.47770, 0.48859, 0.51277, 0.57107, 0.72419, 1.1313, 2.2163", \
-                        "0.96644, 0.98045, 1.0074, 1.0658, 1.2185, 1.6252, 2.7104");
+                    values ("0.096032, 0.10656, 0.13224, 0.19549, 0.36055, 0.79843, 1.9665", \
+                        "0.10352, 0.11406, 0.13970, 0.20299, 0.36813, 0.80593, 1.9740", \
+                        "0.12102, 0.13154, 0.15710, 0.22036, 0.38555, 0.82349, 1.9915", \
+                        "0.16276, 0.17317, 0.19855, 0.26163, 0.42698, 0.86516, 2.0334", \
+                        "0.26370, 0.27399, 0.29918, 0.36206, 0.52747, 0.96591, 2.1345", \
+                        "0.48825, 0.49916, 0.52460, 0.58723, 0.75233, 1.1909, 2.3597", \
+                        "0.96593, 0.97921, 1.0063, 1.0688, 1.2337, 1.6720, 2.8410");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.63362, 0.64122, 0.65675, 0.68644, 0.74438, 0.87322, 1.2031", \
-                        "0.63752, 0.64512, 0.66065, 0.69037, 0.74827, 0.87714, 1.2071", \
-                        "0.65174, 0.65930, 0.67484, 0.70448, 0.76244, 0.89124, 1.2213", \
-                        "0.69364, 0.70125, 0.71677, 0.74641, 0.80437, 0.93323, 1.2632", \
-                        "0.80034, 0.80787, 0.82334, 0.85289, 0.91073, 1.0394, 1.3693", \
-                        "1.0535, 1.0609, 1.0765, 1.1061, 1.1639, 1.2925, 1.6221", \
-                        "1.6442, 1.6517, 1.6672, 1.6969, 1.7548, 1.8835, 2.2129");
+                    values ("0.60419, 0.61162, 0.62745, 0.65858, 0.72113, 0.86387, 1.2323", \
+                        "0.60846, 0.61595, 0.63174, 0.66286, 0.72549, 0.86812, 1.2366", \
+                        "0.62304, 0.63055, 0.64634, 0.67746, 0.74004, 0.88268, 1.2513", \
+                        "0.66498, 0.67246, 0.68833, 0.71938, 0.78198, 0.92469, 1.2932", \
+                        "0.77145, 0.77893, 0.79467, 0.82561, 0.88810, 1.0306, 1.3991", \
+                        "1.0241, 1.0315, 1.0473, 1.0783, 1.1407, 1.2831, 1.6515", \
+                        "1.6137, 1.6211, 1.6369, 1.6679, 1.7304, 1.8729, 2.2411");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.031850, 0.042616, 0.071316, 0.14927, 0.36228, 0.93329, 2.4598", \
-                        "0.031818, 0.042644, 0.071286, 0.14925, 0.36225, 0.93330, 2.4597", \
-                        "0.031772, 0.042591, 0.071271, 0.14940, 0.36227, 0.93344, 2.4598", \
-                        "0.031762, 0.042568, 0.071254, 0.14939, 0.36231, 0.93348, 2.4596", \
-                        "0.032820, 0.043155, 0.071376, 0.14940, 0.36232, 0.93337, 2.4597", \
-                        "0.042169, 0.050259, 0.074466, 0.14983, 0.36236, 0.93340, 2.4596", \
-                        "0.057942, 0.063773, 0.082641, 0.15151, 0.36267, 0.93350, 2.4600");
+                    values ("0.038441, 0.049756, 0.080173, 0.16486, 0.39560, 1.0134, 2.6641", \
+                        "0.038430, 0.049662, 0.080170, 0.16484, 0.39549, 1.0134, 2.6640", \
+                        "0.038435, 0.049674, 0.080175, 0.16469, 0.39558, 1.0132, 2.6641", \
+                        "0.038375, 0.049693, 0.080243, 0.16470, 0.39547, 1.0132, 2.6643", \
+                        "0.038708, 0.049930, 0.080279, 0.16490, 0.39566, 1.0132, 2.6643", \
+                        "0.045123, 0.054582, 0.082383, 0.16513, 0.39565, 1.0134, 2.6641", \
+                        "0.059075, 0.066049, 0.088380, 0.16648, 0.39614, 1.0134, 2.6640");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028350, 0.032962, 0.043164, 0.065921, 0.12089, 0.27128, 0.69458", \
-                        "0.028403, 0.032877, 0.043128, 0.065881, 0.12086, 0.27128, 0.69458", \
-                        "0.028419, 0.032972, 0.043136, 0.065894, 0.12090, 0.27128, 0.69458", \
-                        "0.028354, 0.032956, 0.043127, 0.065941, 0.12089, 0.27129, 0.69455", \
-                        "0.028407, 0.032970, 0.043119, 0.065933, 0.12091, 0.27128, 0.69458", \
-                        "0.028455, 0.032994, 0.043170, 0.065944, 0.12092, 0.27128, 0.69457", \
-                        "0.028347, 0.032967, 0.043160, 0.065958, 0.12093, 0.27128, 0.69459");
+                    values ("0.032076, 0.036667, 0.047505, 0.072858, 0.13616, 0.31005, 0.79473", \
+                        "0.032136, 0.036670, 0.047486, 0.072870, 0.13617, 0.31004, 0.79475", \
+                        "0.032108, 0.036645, 0.047468, 0.072894, 0.13619, 0.31006, 0.79471", \
+                        "0.032129, 0.036690, 0.047479, 0.072879, 0.13616, 0.31004, 0.79469", \
+                        "0.032017, 0.036593, 0.047490, 0.072900, 0.13622, 0.31001, 0.79476", \
+                        "0.032097, 0.036595, 0.047518, 0.072916, 0.13616, 0.31005, 0.79470", \
+                        "0.032076, 0.036659, 0.047491, 0.072920, 0.13616, 0.31003, 0.79476");
                 }
             }
         }

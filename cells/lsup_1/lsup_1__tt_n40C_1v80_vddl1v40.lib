@@ -54,7 +54,7 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v40") {
         area : 45.043;
         cell_leakage_power : 0.020327;
         leakage_power () {
-            value : 0.021608;
+            value : 0.021609;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044857;
-            rise_capacitance : 0.0044874;
-            fall_capacitance : 0.0044840;
+            capacitance : 0.0045258;
+            rise_capacitance : 0.0045253;
+            fall_capacitance : 0.0045262;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.10995;
+            max_capacitance : 0.099229;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060404, 0.069735, 0.093226, 0.15194, 0.30500, 0.71131, 1.7956", \
-                        "0.066919, 0.076217, 0.099672, 0.15836, 0.31152, 0.71783, 1.8021", \
-                        "0.082402, 0.091597, 0.11489, 0.17356, 0.32688, 0.73337, 1.8177", \
-                        "0.11861, 0.12771, 0.15081, 0.20939, 0.36285, 0.76965, 1.8541", \
-                        "0.19231, 0.20166, 0.22488, 0.28326, 0.43667, 0.84366, 1.9284", \
-                        "0.34269, 0.35322, 0.37717, 0.43550, 0.58878, 0.99588, 2.0809", \
-                        "0.66463, 0.67803, 0.70430, 0.76260, 0.91540, 1.3224, 2.4076");
+                    values ("0.069805, 0.080041, 0.10524, 0.16816, 0.33288, 0.77053, 1.9385", \
+                        "0.076341, 0.086573, 0.11176, 0.17471, 0.33950, 0.77717, 1.9452", \
+                        "0.091774, 0.10187, 0.12697, 0.18998, 0.35500, 0.79280, 1.9608", \
+                        "0.12810, 0.13809, 0.16299, 0.22600, 0.39133, 0.82946, 1.9976", \
+                        "0.20308, 0.21320, 0.23815, 0.30096, 0.46634, 0.90476, 2.0733", \
+                        "0.35481, 0.36553, 0.39084, 0.45360, 0.61899, 1.0575, 2.2263", \
+                        "0.66961, 0.68215, 0.70873, 0.77125, 0.93620, 1.3748, 2.5439");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.33575, 0.34330, 0.35887, 0.38850, 0.44639, 0.57520, 0.90507", \
-                        "0.33936, 0.34693, 0.36248, 0.39215, 0.45002, 0.57883, 0.90877", \
-                        "0.35384, 0.36140, 0.37694, 0.40658, 0.46443, 0.59324, 0.92322", \
-                        "0.39423, 0.40180, 0.41729, 0.44694, 0.50482, 0.63360, 0.96347", \
-                        "0.49311, 0.50066, 0.51615, 0.54577, 0.60356, 0.73239, 1.0624", \
-                        "0.72520, 0.73276, 0.74828, 0.77785, 0.83566, 0.96438, 1.2942", \
-                        "1.2149, 1.2225, 1.2380, 1.2677, 1.3255, 1.4543, 1.7841");
+                    values ("0.33604, 0.34355, 0.35934, 0.39044, 0.45298, 0.59558, 0.96413", \
+                        "0.33972, 0.34722, 0.36306, 0.39414, 0.45668, 0.59929, 0.96784", \
+                        "0.35387, 0.36137, 0.37718, 0.40823, 0.47077, 0.61337, 0.98191", \
+                        "0.39375, 0.40125, 0.41699, 0.44806, 0.51058, 0.65320, 1.0217", \
+                        "0.49195, 0.49945, 0.51520, 0.54620, 0.60869, 0.75130, 1.1199", \
+                        "0.72266, 0.73011, 0.74586, 0.77686, 0.83933, 0.98190, 1.3504", \
+                        "1.2027, 1.2102, 1.2260, 1.2571, 1.3197, 1.4622, 1.8304");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028428, 0.039851, 0.069483, 0.14862, 0.36193, 0.93330, 2.4597", \
-                        "0.028445, 0.039776, 0.069497, 0.14863, 0.36196, 0.93329, 2.4596", \
-                        "0.028505, 0.039782, 0.069446, 0.14863, 0.36187, 0.93320, 2.4597", \
-                        "0.028719, 0.039907, 0.069424, 0.14850, 0.36196, 0.93318, 2.4596", \
-                        "0.031506, 0.041932, 0.070415, 0.14871, 0.36200, 0.93337, 2.4595", \
-                        "0.039915, 0.048246, 0.073581, 0.14972, 0.36240, 0.93341, 2.4594", \
-                        "0.054738, 0.061152, 0.080784, 0.15111, 0.36283, 0.93381, 2.4599");
+                    values ("0.035255, 0.047182, 0.078763, 0.16418, 0.39542, 1.0133, 2.6640", \
+                        "0.035212, 0.047190, 0.078751, 0.16419, 0.39538, 1.0131, 2.6640", \
+                        "0.035202, 0.047104, 0.078671, 0.16419, 0.39535, 1.0133, 2.6641", \
+                        "0.035325, 0.047228, 0.078762, 0.16425, 0.39531, 1.0132, 2.6639", \
+                        "0.037649, 0.048846, 0.079587, 0.16455, 0.39526, 1.0133, 2.6641", \
+                        "0.043589, 0.053404, 0.081783, 0.16515, 0.39589, 1.0133, 2.6642", \
+                        "0.055906, 0.063322, 0.086834, 0.16622, 0.39633, 1.0138, 2.6643");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028387, 0.032899, 0.043120, 0.065858, 0.12085, 0.27129, 0.69453", \
-                        "0.028300, 0.032903, 0.043072, 0.065862, 0.12087, 0.27128, 0.69458", \
-                        "0.028306, 0.032892, 0.043094, 0.065882, 0.12087, 0.27130, 0.69458", \
-                        "0.028281, 0.032910, 0.043072, 0.065857, 0.12090, 0.27130, 0.69457", \
-                        "0.028315, 0.032888, 0.043054, 0.065892, 0.12088, 0.27129, 0.69455", \
-                        "0.028385, 0.032824, 0.043108, 0.065860, 0.12088, 0.27129, 0.69457", \
-                        "0.028417, 0.033007, 0.043257, 0.065984, 0.12095, 0.27131, 0.69460");
+                    values ("0.032084, 0.036684, 0.047485, 0.072865, 0.13616, 0.31005, 0.79447", \
+                        "0.032001, 0.036692, 0.047507, 0.072849, 0.13621, 0.31002, 0.79463", \
+                        "0.031989, 0.036581, 0.047500, 0.072899, 0.13621, 0.31002, 0.79466", \
+                        "0.031970, 0.036656, 0.047450, 0.072873, 0.13619, 0.31002, 0.79472", \
+                        "0.031979, 0.036646, 0.047450, 0.072904, 0.13619, 0.31005, 0.79468", \
+                        "0.032102, 0.036650, 0.047493, 0.072875, 0.13619, 0.31000, 0.79470", \
+                        "0.032223, 0.036710, 0.047629, 0.073049, 0.13626, 0.31007, 0.79474");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.025384, 0.026835, 0.030637, 0.040493, 0.066386, 0.13525, 0.31897", \
-                        "0.025366, 0.026814, 0.030603, 0.040461, 0.066356, 0.13523, 0.31895", \
-                        "0.025519, 0.026948, 0.030708, 0.040562, 0.066503, 0.13540, 0.31913", \
-                        "0.026548, 0.027966, 0.031700, 0.041537, 0.067501, 0.13646, 0.32023", \
-                        "0.029792, 0.031181, 0.034879, 0.044672, 0.070634, 0.13964, 0.32346", \
-                        "0.037522, 0.038863, 0.042511, 0.052268, 0.078187, 0.14723, 0.33110", \
-                        "0.055188, 0.056475, 0.060047, 0.069714, 0.095572, 0.16458, 0.34852");
+                    values ("0.022535, 0.023990, 0.027782, 0.037597, 0.063450, 0.13229, 0.31599", \
+                        "0.022501, 0.023951, 0.027738, 0.037563, 0.063426, 0.13226, 0.31597", \
+                        "0.022640, 0.024073, 0.027841, 0.037678, 0.063581, 0.13244, 0.31616", \
+                        "0.023631, 0.025051, 0.028792, 0.038626, 0.064580, 0.13350, 0.31724", \
+                        "0.026657, 0.028053, 0.031757, 0.041559, 0.067524, 0.13650, 0.32029", \
+                        "0.033621, 0.034980, 0.038644, 0.048416, 0.074354, 0.14338, 0.32723", \
+                        "0.048516, 0.049848, 0.053460, 0.063164, 0.089034, 0.15805, 0.34197");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.039256, 0.037999, 0.034577, 0.025209, -0.00033780, -0.069059, -0.25274", \
-                        "0.038477, 0.037218, 0.033792, 0.024425, -0.0011282, -0.069849, -0.25354", \
-                        "0.037738, 0.036485, 0.033046, 0.023659, -0.0018918, -0.070613, -0.25431", \
-                        "0.037195, 0.035924, 0.032481, 0.023093, -0.0024503, -0.071167, -0.25486", \
-                        "0.036793, 0.035532, 0.032092, 0.022710, -0.0028758, -0.071566, -0.25526", \
-                        "0.036966, 0.035694, 0.032263, 0.022869, -0.0027010, -0.071412, -0.25511", \
-                        "0.039608, 0.038328, 0.034897, 0.025500, -0.000069256, -0.068769, -0.25245");
+                    values ("0.035784, 0.034517, 0.031087, 0.021705, -0.0038560, -0.072595, -0.25630", \
+                        "0.035108, 0.033837, 0.030409, 0.021022, -0.0045485, -0.073284, -0.25698", \
+                        "0.034405, 0.033136, 0.029705, 0.020306, -0.0052708, -0.074001, -0.25770", \
+                        "0.033862, 0.032594, 0.029154, 0.019753, -0.0058295, -0.074555, -0.25824", \
+                        "0.033469, 0.032200, 0.028758, 0.019350, -0.0062330, -0.074963, -0.25864", \
+                        "0.033719, 0.032437, 0.028996, 0.019588, -0.0059982, -0.074717, -0.25841", \
+                        "0.035932, 0.034652, 0.031213, 0.021799, -0.0037840, -0.072502, -0.25619");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.060404, 0.069735, 0.093226, 0.15194, 0.30500, 0.71131, 1.7956", \
-                        "0.066919, 0.076217, 0.099672, 0.15836, 0.31152, 0.71783, 1.8021", \
-                        "0.082402, 0.091597, 0.11489, 0.17356, 0.32688, 0.73337, 1.8177", \
-                        "0.11861, 0.12771, 0.15081, 0.20939, 0.36285, 0.76965, 1.8541", \
-                        "0.19231, 0.20166, 0.22488, 0.28326, 0.43667, 0.84366, 1.9284", \
-                        "0.34269, 0.35322, 0.37717, 0.43550, 0.58878, 0.99588, 2.0809", \
-                        "0.66463, 0.67803, 0.70430, 0.76260, 0.91540, 1.3224, 2.4076");
+                    values ("0.069805, 0.080041, 0.10524, 0.16816, 0.33288, 0.77053, 1.9385", \
+                        "0.076341, 0.086573, 0.11176, 0.17471, 0.33950, 0.77717, 1.9452", \
+                        "0.091774, 0.10187, 0.12697, 0.18998, 0.35500, 0.79280, 1.9608", \
+                        "0.12810, 0.13809, 0.16299, 0.22600, 0.39133, 0.82946, 1.9976", \
+                        "0.20308, 0.21320, 0.23815, 0.30096, 0.46634, 0.90476, 2.0733", \
+                        "0.35481, 0.36553, 0.39084, 0.45360, 0.61899, 1.0575, 2.2263", \
+                        "0.66961, 0.68215, 0.70873, 0.77125, 0.93620, 1.3748, 2.5439");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.33575, 0.34330, 0.35887, 0.38850, 0.44639, 0.57520, 0.90507", \
-                        "0.33936, 0.34693, 0.36248, 0.39215, 0.45002, 0.57883, 0.90877", \
-                        "0.35384, 0.36140, 0.37694, 0.40658, 0.46443, 0.59324, 0.92322", \
-                        "0.39423, 0.40180, 0.41729, 0.44694, 0.50482, 0.63360, 0.96347", \
-                        "0.49311, 0.50066, 0.51615, 0.54577, 0.60356, 0.73239, 1.0624", \
-                        "0.72520, 0.73276, 0.74828, 0.77785, 0.83566, 0.96438, 1.2942", \
-                        "1.2149, 1.2225, 1.2380, 1.2677, 1.3255, 1.4543, 1.7841");
+                    values ("0.33604, 0.34355, 0.35934, 0.39044, 0.45298, 0.59558, 0.96413", \
+                        "0.33972, 0.34722, 0.36306, 0.39414, 0.45668, 0.59929, 0.96784", \
+                        "0.35387, 0.36137, 0.37718, 0.40823, 0.47077, 0.61337, 0.98191", \
+                        "0.39375, 0.40125, 0.41699, 0.44806, 0.51058, 0.65320, 1.0217", \
+                        "0.49195, 0.49945, 0.51520, 0.54620, 0.60869, 0.75130, 1.1199", \
+                        "0.72266, 0.73011, 0.74586, 0.77686, 0.83933, 0.98190, 1.3504", \
+                        "1.2027, 1.2102, 1.2260, 1.2571, 1.3197, 1.4622, 1.8304");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028428, 0.039851, 0.069483, 0.14862, 0.36193, 0.93330, 2.4597", \
-                        "0.028445, 0.039776, 0.069497, 0.14863, 0.36196, 0.93329, 2.4596", \
-                        "0.028505, 0.039782, 0.069446, 0.14863, 0.36187, 0.93320, 2.4597", \
-                        "0.028719, 0.039907, 0.069424, 0.14850, 0.36196, 0.93318, 2.4596", \
-                        "0.031506, 0.041932, 0.070415, 0.14871, 0.36200, 0.93337, 2.4595", \
-                        "0.039915, 0.048246, 0.073581, 0.14972, 0.36240, 0.93341, 2.4594", \
-                        "0.054738, 0.061152, 0.080784, 0.15111, 0.36283, 0.93381, 2.4599");
+                    values ("0.035255, 0.047182, 0.078763, 0.16418, 0.39542, 1.0133, 2.6640", \
+                        "0.035212, 0.047190, 0.078751, 0.16419, 0.39538, 1.0131, 2.6640", \
+                        "0.035202, 0.047104, 0.078671, 0.16419, 0.39535, 1.0133, 2.6641", \
+                        "0.035325, 0.047228, 0.078762, 0.16425, 0.39531, 1.0132, 2.6639", \
+                        "0.037649, 0.048846, 0.079587, 0.16455, 0.39526, 1.0133, 2.6641", \
+                        "0.043589, 0.053404, 0.081783, 0.16515, 0.39589, 1.0133, 2.6642", \
+                        "0.055906, 0.063322, 0.086834, 0.16622, 0.39633, 1.0138, 2.6643");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028387, 0.032899, 0.043120, 0.065858, 0.12085, 0.27129, 0.69453", \
-                        "0.028300, 0.032903, 0.043072, 0.065862, 0.12087, 0.27128, 0.69458", \
-                        "0.028306, 0.032892, 0.043094, 0.065882, 0.12087, 0.27130, 0.69458", \
-                        "0.028281, 0.032910, 0.043072, 0.065857, 0.12090, 0.27130, 0.69457", \
-                        "0.028315, 0.032888, 0.043054, 0.065892, 0.12088, 0.27129, 0.69455", \
-                        "0.028385, 0.032824, 0.043108, 0.065860, 0.12088, 0.27129, 0.69457", \
-                        "0.028417, 0.033007, 0.043257, 0.065984, 0.12095, 0.27131, 0.69460");
+                    values ("0.032084, 0.036684, 0.047485, 0.072865, 0.13616, 0.31005, 0.79447", \
+                        "0.032001, 0.036692, 0.047507, 0.072849, 0.13621, 0.31002, 0.79463", \
+                        "0.031989, 0.036581, 0.047500, 0.072899, 0.13621, 0.31002, 0.79466", \
+                        "0.031970, 0.036656, 0.047450, 0.072873, 0.13619, 0.31002, 0.79472", \
+                        "0.031979, 0.036646, 0.047450, 0.072904, 0.13619, 0.31005, 0.79468", \
+                        "0.032102, 0.036650, 0.047493, 0.072875, 0.13619, 0.31000, 0.79470", \
+                        "0.032223, 0.036710, 0.047629, 0.073049, 0.13626, 0.31007, 0.79474");
                 }
             }
         }

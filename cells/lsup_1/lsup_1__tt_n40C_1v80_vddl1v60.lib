@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045797;
-            rise_capacitance : 0.0045757;
-            fall_capacitance : 0.0045838;
+            capacitance : 0.0046182;
+            rise_capacitance : 0.0046188;
+            fall_capacitance : 0.0046177;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.10995;
+            max_capacitance : 0.099214;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051357, 0.060572, 0.083837, 0.14225, 0.29512, 0.70130, 1.7854", \
-                        "0.057144, 0.066300, 0.089467, 0.14793, 0.30092, 0.70716, 1.7913", \
-                        "0.070682, 0.079734, 0.10279, 0.16132, 0.31456, 0.72101, 1.8053", \
-                        "0.097819, 0.10685, 0.12977, 0.18821, 0.34161, 0.74838, 1.8328", \
-                        "0.14681, 0.15607, 0.17921, 0.23773, 0.39115, 0.79812, 1.8828", \
-                        "0.24097, 0.25126, 0.27500, 0.33335, 0.48679, 0.89391, 1.9789", \
-                        "0.43631, 0.44933, 0.47511, 0.53338, 0.68629, 1.0934, 2.1787");
+                    values ("0.060642, 0.070762, 0.095712, 0.15834, 0.32288, 0.76044, 1.9284", \
+                        "0.066403, 0.076465, 0.10138, 0.16412, 0.32878, 0.76637, 1.9344", \
+                        "0.079834, 0.089772, 0.11468, 0.17761, 0.34255, 0.78033, 1.9484", \
+                        "0.10730, 0.11721, 0.14196, 0.20490, 0.37016, 0.80822, 1.9764", \
+                        "0.15743, 0.16749, 0.19246, 0.25549, 0.42078, 0.85915, 2.0276", \
+                        "0.25371, 0.26434, 0.28955, 0.35232, 0.51792, 0.95646, 2.1253", \
+                        "0.44585, 0.45799, 0.48427, 0.54680, 0.71185, 1.1507, 2.3198");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26561, 0.27316, 0.28872, 0.31839, 0.37624, 0.50500, 0.83498", \
-                        "0.26823, 0.27577, 0.29134, 0.32098, 0.37882, 0.50761, 0.83755", \
-                        "0.28151, 0.28901, 0.30455, 0.33416, 0.39199, 0.52077, 0.85067", \
-                        "0.31852, 0.32608, 0.34160, 0.37116, 0.42898, 0.55778, 0.88776", \
-                        "0.40782, 0.41539, 0.43087, 0.46046, 0.51828, 0.64708, 0.97712", \
-                        "0.58922, 0.59677, 0.61229, 0.64182, 0.69963, 0.82840, 1.1584", \
-                        "0.92916, 0.93667, 0.95223, 0.98186, 1.0398, 1.1688, 1.4990");
+                    values ("0.27173, 0.27925, 0.29507, 0.32618, 0.38868, 0.53131, 0.89977", \
+                        "0.27413, 0.28163, 0.29745, 0.32851, 0.39105, 0.53366, 0.90217", \
+                        "0.28672, 0.29416, 0.30994, 0.34099, 0.40350, 0.54611, 0.91464", \
+                        "0.32304, 0.33050, 0.34627, 0.37728, 0.43979, 0.58241, 0.95085", \
+                        "0.41149, 0.41894, 0.43470, 0.46570, 0.52819, 0.67082, 1.0394", \
+                        "0.58882, 0.59628, 0.61201, 0.64296, 0.70539, 0.84801, 1.2165", \
+                        "0.92023, 0.92771, 0.94354, 0.97467, 1.0373, 1.1803, 1.5492");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027624, 0.039057, 0.068916, 0.14831, 0.36181, 0.93323, 2.4597", \
-                        "0.027690, 0.039117, 0.068902, 0.14832, 0.36185, 0.93323, 2.4597", \
-                        "0.027704, 0.039106, 0.068914, 0.14832, 0.36178, 0.93316, 2.4597", \
-                        "0.028306, 0.039454, 0.069035, 0.14828, 0.36186, 0.93322, 2.4593", \
-                        "0.030745, 0.041382, 0.070184, 0.14870, 0.36203, 0.93329, 2.4596", \
-                        "0.038128, 0.047001, 0.072777, 0.14957, 0.36255, 0.93336, 2.4594", \
-                        "0.052283, 0.058865, 0.079444, 0.15084, 0.36253, 0.93387, 2.4599");
+                    values ("0.034461, 0.046467, 0.078132, 0.16410, 0.39532, 1.0132, 2.6640", \
+                        "0.034444, 0.046458, 0.078208, 0.16415, 0.39528, 1.0132, 2.6641", \
+                        "0.034421, 0.046413, 0.078238, 0.16406, 0.39529, 1.0132, 2.6641", \
+                        "0.035008, 0.046876, 0.078265, 0.16401, 0.39515, 1.0133, 2.6641", \
+                        "0.037049, 0.048530, 0.079397, 0.16458, 0.39537, 1.0131, 2.6638", \
+                        "0.042756, 0.052550, 0.081372, 0.16510, 0.39591, 1.0133, 2.6641", \
+                        "0.053722, 0.061247, 0.085722, 0.16597, 0.39633, 1.0141, 2.6643");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028350, 0.032939, 0.043094, 0.065848, 0.12087, 0.27128, 0.69458", \
-                        "0.028308, 0.032892, 0.043024, 0.065848, 0.12088, 0.27129, 0.69458", \
-                        "0.028334, 0.032902, 0.043026, 0.065831, 0.12087, 0.27130, 0.69455", \
-                        "0.028366, 0.032893, 0.043086, 0.065877, 0.12090, 0.27129, 0.69453", \
-                        "0.028309, 0.032878, 0.043079, 0.065871, 0.12091, 0.27130, 0.69455", \
-                        "0.028299, 0.032904, 0.043098, 0.065853, 0.12091, 0.27130, 0.69459", \
-                        "0.028470, 0.033009, 0.043216, 0.066047, 0.12123, 0.27196, 0.69492");
+                    values ("0.032084, 0.036648, 0.047507, 0.072860, 0.13619, 0.30998, 0.79474", \
+                        "0.032060, 0.036659, 0.047496, 0.072852, 0.13621, 0.31004, 0.79474", \
+                        "0.032084, 0.036672, 0.047481, 0.072870, 0.13616, 0.31004, 0.79472", \
+                        "0.032051, 0.036599, 0.047492, 0.072865, 0.13619, 0.31005, 0.79476", \
+                        "0.032101, 0.036618, 0.047429, 0.072892, 0.13622, 0.31004, 0.79470", \
+                        "0.031992, 0.036636, 0.047442, 0.072863, 0.13614, 0.31004, 0.79473", \
+                        "0.032156, 0.036823, 0.047697, 0.073139, 0.13663, 0.31084, 0.79500");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024558, 0.026023, 0.029825, 0.039656, 0.065509, 0.13435, 0.31808", \
-                        "0.024558, 0.026009, 0.029793, 0.039633, 0.065521, 0.13437, 0.31810", \
-                        "0.024675, 0.026101, 0.029870, 0.039731, 0.065654, 0.13454, 0.31828", \
-                        "0.025573, 0.026988, 0.030729, 0.040574, 0.066533, 0.13548, 0.31924", \
-                        "0.028251, 0.029648, 0.033351, 0.043154, 0.069124, 0.13812, 0.32193", \
-                        "0.034826, 0.036185, 0.039849, 0.049599, 0.075521, 0.14455, 0.32842", \
-                        "0.050338, 0.051641, 0.055224, 0.064902, 0.090780, 0.15978, 0.34372");
+                    values ("0.021766, 0.023228, 0.027007, 0.036788, 0.062614, 0.13143, 0.31514", \
+                        "0.021735, 0.023188, 0.026965, 0.036765, 0.062606, 0.13143, 0.31513", \
+                        "0.021876, 0.023312, 0.027081, 0.036915, 0.062810, 0.13166, 0.31538", \
+                        "0.022756, 0.024180, 0.027923, 0.037757, 0.063706, 0.13261, 0.31635", \
+                        "0.025268, 0.026667, 0.030382, 0.040191, 0.066154, 0.13512, 0.31890", \
+                        "0.031297, 0.032673, 0.036344, 0.046109, 0.072044, 0.14106, 0.32491", \
+                        "0.044656, 0.045992, 0.049618, 0.059329, 0.085221, 0.15423, 0.33814");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.040413, 0.039153, 0.035735, 0.026376, 0.00082510, -0.067919, -0.25161", \
-                        "0.039414, 0.038146, 0.034733, 0.025364, -0.00020538, -0.068934, -0.25263", \
-                        "0.038611, 0.037349, 0.033919, 0.024536, -0.0010344, -0.069775, -0.25347", \
-                        "0.038040, 0.036780, 0.033348, 0.023961, -0.0016155, -0.070341, -0.25402", \
-                        "0.037874, 0.036605, 0.033175, 0.023780, -0.0017846, -0.070508, -0.25419", \
-                        "0.038911, 0.037640, 0.034202, 0.024803, -0.00076665, -0.069486, -0.25317", \
-                        "0.041187, 0.039914, 0.036491, 0.027086, 0.0015065, -0.067208, -0.25088");
+                    values ("0.037247, 0.035984, 0.032561, 0.023181, -0.0024001, -0.071134, -0.25483", \
+                        "0.036352, 0.035087, 0.031663, 0.022270, -0.0033120, -0.072043, -0.25573", \
+                        "0.035558, 0.034292, 0.030850, 0.021450, -0.0041356, -0.072865, -0.25655", \
+                        "0.034977, 0.033709, 0.030269, 0.020861, -0.0047293, -0.073457, -0.25714", \
+                        "0.034858, 0.033585, 0.030146, 0.020732, -0.0048579, -0.073582, -0.25726", \
+                        "0.035708, 0.034436, 0.030992, 0.021570, -0.0040194, -0.072741, -0.25642", \
+                        "0.037605, 0.036330, 0.032888, 0.023471, -0.0021236, -0.070842, -0.25452");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.051357, 0.060572, 0.083837, 0.14225, 0.29512, 0.70130, 1.7854", \
-                        "0.057144, 0.066300, 0.089467, 0.14793, 0.30092, 0.70716, 1.7913", \
-                        "0.070682, 0.079734, 0.10279, 0.16132, 0.31456, 0.72101, 1.8053", \
-                        "0.097819, 0.10685, 0.12977, 0.18821, 0.34161, 0.74838, 1.8328", \
-                        "0.14681, 0.15607, 0.17921, 0.23773, 0.39115, 0.79812, 1.8828", \
-                        "0.24097, 0.25126, 0.27500, 0.33335, 0.48679, 0.89391, 1.9789", \
-                        "0.43631, 0.44933, 0.47511, 0.53338, 0.68629, 1.0934, 2.1787");
+                    values ("0.060642, 0.070762, 0.095712, 0.15834, 0.32288, 0.76044, 1.9284", \
+                        "0.066403, 0.076465, 0.10138, 0.16412, 0.32878, 0.76637, 1.9344", \
+                        "0.079834, 0.089772, 0.11468, 0.17761, 0.34255, 0.78033, 1.9484", \
+                        "0.10730, 0.11721, 0.14196, 0.20490, 0.37016, 0.80822, 1.9764", \
+                        "0.15743, 0.16749, 0.19246, 0.25549, 0.42078, 0.85915, 2.0276", \
+                        "0.25371, 0.26434, 0.28955, 0.35232, 0.51792, 0.95646, 2.1253", \
+                        "0.44585, 0.45799, 0.48427, 0.54680, 0.71185, 1.1507, 2.3198");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.26561, 0.27316, 0.28872, 0.31839, 0.37624, 0.50500, 0.83498", \
-                        "0.26823, 0.27577, 0.29134, 0.32098, 0.37882, 0.50761, 0.83755", \
-                        "0.28151, 0.28901, 0.30455, 0.33416, 0.39199, 0.52077, 0.85067", \
-                        "0.31852, 0.32608, 0.34160, 0.37116, 0.42898, 0.55778, 0.88776", \
-                        "0.40782, 0.41539, 0.43087, 0.46046, 0.51828, 0.64708, 0.97712", \
-                        "0.58922, 0.59677, 0.61229, 0.64182, 0.69963, 0.82840, 1.1584", \
-                        "0.92916, 0.93667, 0.95223, 0.98186, 1.0398, 1.1688, 1.4990");
+                    values ("0.27173, 0.27925, 0.29507, 0.32618, 0.38868, 0.53131, 0.89977", \
+                        "0.27413, 0.28163, 0.29745, 0.32851, 0.39105, 0.53366, 0.90217", \
+                        "0.28672, 0.29416, 0.30994, 0.34099, 0.40350, 0.54611, 0.91464", \
+                        "0.32304, 0.33050, 0.34627, 0.37728, 0.43979, 0.58241, 0.95085", \
+                        "0.41149, 0.41894, 0.43470, 0.46570, 0.52819, 0.67082, 1.0394", \
+                        "0.58882, 0.59628, 0.61201, 0.64296, 0.70539, 0.84801, 1.2165", \
+                        "0.92023, 0.92771, 0.94354, 0.97467, 1.0373, 1.1803, 1.5492");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027624, 0.039057, 0.068916, 0.14831, 0.36181, 0.93323, 2.4597", \
-                        "0.027690, 0.039117, 0.068902, 0.14832, 0.36185, 0.93323, 2.4597", \
-                        "0.027704, 0.039106, 0.068914, 0.14832, 0.36178, 0.93316, 2.4597", \
-                        "0.028306, 0.039454, 0.069035, 0.14828, 0.36186, 0.93322, 2.4593", \
-                        "0.030745, 0.041382, 0.070184, 0.14870, 0.36203, 0.93329, 2.4596", \
-                        "0.038128, 0.047001, 0.072777, 0.14957, 0.36255, 0.93336, 2.4594", \
-                        "0.052283, 0.058865, 0.079444, 0.15084, 0.36253, 0.93387, 2.4599");
+                    values ("0.034461, 0.046467, 0.078132, 0.16410, 0.39532, 1.0132, 2.6640", \
+                        "0.034444, 0.046458, 0.078208, 0.16415, 0.39528, 1.0132, 2.6641", \
+                        "0.034421, 0.046413, 0.078238, 0.16406, 0.39529, 1.0132, 2.6641", \
+                        "0.035008, 0.046876, 0.078265, 0.16401, 0.39515, 1.0133, 2.6641", \
+                        "0.037049, 0.048530, 0.079397, 0.16458, 0.39537, 1.0131, 2.6638", \
+                        "0.042756, 0.052550, 0.081372, 0.16510, 0.39591, 1.0133, 2.6641", \
+                        "0.053722, 0.061247, 0.085722, 0.16597, 0.39633, 1.0141, 2.6643");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028350, 0.032939, 0.043094, 0.065848, 0.12087, 0.27128, 0.69458", \
-                        "0.028308, 0.032892, 0.043024, 0.065848, 0.12088, 0.27129, 0.69458", \
-                        "0.028334, 0.032902, 0.043026, 0.065831, 0.12087, 0.27130, 0.69455", \
-                        "0.028366, 0.032893, 0.043086, 0.065877, 0.12090, 0.27129, 0.69453", \
-                        "0.028309, 0.032878, 0.043079, 0.065871, 0.12091, 0.27130, 0.69455", \
-                        "0.028299, 0.032904, 0.043098, 0.065853, 0.12091, 0.27130, 0.69459", \
-                        "0.028470, 0.033009, 0.043216, 0.066047, 0.12123, 0.27196, 0.69492");
+                    values ("0.032084, 0.036648, 0.047507, 0.072860, 0.13619, 0.30998, 0.79474", \
+                        "0.032060, 0.036659, 0.047496, 0.072852, 0.13621, 0.31004, 0.79474", \
+                        "0.032084, 0.036672, 0.047481, 0.072870, 0.13616, 0.31004, 0.79472", \
+                        "0.032051, 0.036599, 0.047492, 0.072865, 0.13619, 0.31005, 0.79476", \
+                        "0.032101, 0.036618, 0.047429, 0.072892, 0.13622, 0.31004, 0.79470", \
+                        "0.031992, 0.036636, 0.047442, 0.072863, 0.13614, 0.31004, 0.79473", \
+                        "0.032156, 0.036823, 0.047697, 0.073139, 0.13663, 0.31084, 0.79500");
                 }
             }
         }

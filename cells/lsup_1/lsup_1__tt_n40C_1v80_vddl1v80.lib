@@ -54,7 +54,7 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v80") {
         area : 45.043;
         cell_leakage_power : 0.022918;
         leakage_power () {
-            value : 0.022888;
+            value : 0.022889;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046520;
-            rise_capacitance : 0.0046493;
-            fall_capacitance : 0.0046547;
+            capacitance : 0.0046923;
+            rise_capacitance : 0.0046928;
+            fall_capacitance : 0.0046919;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.10994;
+            max_capacitance : 0.099209;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046704, 0.055854, 0.078928, 0.13715, 0.28990, 0.69602, 1.7802", \
-                        "0.051757, 0.060816, 0.083883, 0.14221, 0.29513, 0.70134, 1.7856", \
-                        "0.062879, 0.071840, 0.094792, 0.15326, 0.30643, 0.71283, 1.7971", \
-                        "0.081498, 0.090525, 0.11347, 0.17186, 0.32525, 0.73196, 1.8164", \
-                        "0.11133, 0.12053, 0.14363, 0.20215, 0.35568, 0.76263, 1.8473", \
-                        "0.16162, 0.17164, 0.19523, 0.25362, 0.40716, 0.81438, 1.8992", \
-                        "0.25668, 0.26935, 0.29476, 0.35304, 0.50609, 0.91329, 1.9986");
+                    values ("0.056138, 0.066178, 0.090941, 0.15341, 0.31782, 0.75539, 1.9234", \
+                        "0.061170, 0.071146, 0.095942, 0.15857, 0.32315, 0.76073, 1.9287", \
+                        "0.072125, 0.082021, 0.10681, 0.16967, 0.33456, 0.77229, 1.9403", \
+                        "0.090974, 0.10095, 0.12579, 0.18869, 0.35389, 0.79191, 1.9601", \
+                        "0.12178, 0.13183, 0.15677, 0.21990, 0.38539, 0.82371, 1.9921", \
+                        "0.17436, 0.18489, 0.21006, 0.27285, 0.43842, 0.87721, 2.0459", \
+                        "0.26999, 0.28184, 0.30795, 0.37054, 0.53568, 0.97460, 2.1438");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23790, 0.24548, 0.26105, 0.29071, 0.34856, 0.47733, 0.80732", \
-                        "0.23950, 0.24707, 0.26259, 0.29221, 0.35004, 0.47884, 0.80871", \
-                        "0.25129, 0.25882, 0.27433, 0.30391, 0.36175, 0.49054, 0.82054", \
-                        "0.28466, 0.29219, 0.30765, 0.33727, 0.39510, 0.52389, 0.85391", \
-                        "0.35653, 0.36405, 0.37958, 0.40916, 0.46697, 0.59577, 0.92578", \
-                        "0.48474, 0.49235, 0.50796, 0.53773, 0.59577, 0.72463, 1.0545", \
-                        "0.71264, 0.72025, 0.73578, 0.76539, 0.82337, 0.95243, 1.2834");
+                    values ("0.24640, 0.25392, 0.26978, 0.30087, 0.36339, 0.50602, 0.87455", \
+                        "0.24745, 0.25498, 0.27079, 0.30185, 0.36435, 0.50698, 0.87545", \
+                        "0.25835, 0.26584, 0.28162, 0.31265, 0.37513, 0.51777, 0.88627", \
+                        "0.29107, 0.29854, 0.31433, 0.34533, 0.40781, 0.55044, 0.91892", \
+                        "0.36127, 0.36872, 0.38449, 0.41547, 0.47793, 0.62061, 0.98907", \
+                        "0.48599, 0.49353, 0.50942, 0.54064, 0.60334, 0.74598, 1.1146", \
+                        "0.70707, 0.71455, 0.73039, 0.76146, 0.82418, 0.96728, 1.3369");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027345, 0.038727, 0.068623, 0.14814, 0.36182, 0.93322, 2.4596", \
-                        "0.027358, 0.038782, 0.068584, 0.14816, 0.36183, 0.93320, 2.4595", \
-                        "0.027381, 0.038773, 0.068611, 0.14812, 0.36172, 0.93322, 2.4596", \
-                        "0.028163, 0.039435, 0.068930, 0.14817, 0.36187, 0.93314, 2.4594", \
-                        "0.030110, 0.040898, 0.069944, 0.14881, 0.36208, 0.93319, 2.4596", \
-                        "0.036388, 0.045630, 0.072170, 0.14943, 0.36268, 0.93330, 2.4596", \
-                        "0.050452, 0.057488, 0.078443, 0.15065, 0.36275, 0.93411, 2.4600");
+                    values ("0.034091, 0.046045, 0.077943, 0.16389, 0.39532, 1.0130, 2.6638", \
+                        "0.034093, 0.046127, 0.078001, 0.16405, 0.39528, 1.0132, 2.6640", \
+                        "0.034104, 0.046124, 0.077881, 0.16395, 0.39527, 1.0131, 2.6641", \
+                        "0.035068, 0.046890, 0.078312, 0.16389, 0.39510, 1.0131, 2.6639", \
+                        "0.036708, 0.048233, 0.079314, 0.16469, 0.39543, 1.0132, 2.6640", \
+                        "0.041700, 0.051747, 0.081012, 0.16516, 0.39623, 1.0134, 2.6642", \
+                        "0.052258, 0.060095, 0.084982, 0.16575, 0.39615, 1.0142, 2.6643");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028259, 0.032864, 0.043018, 0.065838, 0.12088, 0.27127, 0.69457", \
-                        "0.028327, 0.032796, 0.043012, 0.065834, 0.12088, 0.27128, 0.69458", \
-                        "0.028373, 0.032889, 0.043071, 0.065832, 0.12088, 0.27128, 0.69457", \
-                        "0.028339, 0.032835, 0.043028, 0.065875, 0.12090, 0.27129, 0.69454", \
-                        "0.028338, 0.032873, 0.043084, 0.065885, 0.12087, 0.27128, 0.69451", \
-                        "0.028548, 0.033197, 0.043439, 0.066349, 0.12125, 0.27138, 0.69454", \
-                        "0.028401, 0.032927, 0.043184, 0.066070, 0.12127, 0.27210, 0.69558");
+                    values ("0.032036, 0.036685, 0.047512, 0.072865, 0.13615, 0.31004, 0.79463", \
+                        "0.031999, 0.036688, 0.047509, 0.072886, 0.13620, 0.31005, 0.79476", \
+                        "0.031984, 0.036666, 0.047468, 0.072879, 0.13623, 0.31005, 0.79475", \
+                        "0.032026, 0.036592, 0.047486, 0.072905, 0.13616, 0.31006, 0.79474", \
+                        "0.032072, 0.036601, 0.047444, 0.072876, 0.13621, 0.30999, 0.79475", \
+                        "0.032307, 0.036954, 0.047886, 0.073430, 0.13657, 0.31012, 0.79475", \
+                        "0.032326, 0.036883, 0.047775, 0.073241, 0.13675, 0.31112, 0.79575");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.024101, 0.025570, 0.029357, 0.039165, 0.065004, 0.13384, 0.31754", \
-                        "0.024053, 0.025510, 0.029288, 0.039117, 0.064990, 0.13384, 0.31755", \
-                        "0.024020, 0.025456, 0.029226, 0.039082, 0.065008, 0.13388, 0.31765", \
-                        "0.024665, 0.026082, 0.029829, 0.039660, 0.065620, 0.13456, 0.31832", \
-                        "0.026903, 0.028296, 0.032009, 0.041825, 0.067795, 0.13677, 0.32057", \
-                        "0.032579, 0.033955, 0.037609, 0.047386, 0.073315, 0.14234, 0.32619", \
-                        "0.046338, 0.047644, 0.051227, 0.060940, 0.086818, 0.15581, 0.33975");
+                    values ("0.021330, 0.022792, 0.026558, 0.036316, 0.062124, 0.13094, 0.31464", \
+                        "0.021258, 0.022708, 0.026481, 0.036270, 0.062103, 0.13093, 0.31463", \
+                        "0.021282, 0.022720, 0.026491, 0.036322, 0.062209, 0.13106, 0.31477", \
+                        "0.021924, 0.023341, 0.027090, 0.036925, 0.062868, 0.13177, 0.31550", \
+                        "0.024018, 0.025418, 0.029139, 0.038948, 0.064923, 0.13387, 0.31765", \
+                        "0.029298, 0.030679, 0.034360, 0.044126, 0.070070, 0.13908, 0.32292", \
+                        "0.041518, 0.042850, 0.046489, 0.056213, 0.082111, 0.15112, 0.33503");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.043154, 0.041891, 0.038479, 0.029116, 0.0035492, -0.065185, -0.24887", \
-                        "0.041946, 0.040686, 0.037251, 0.027892, 0.0023144, -0.066412, -0.25010", \
-                        "0.041072, 0.039795, 0.036377, 0.026992, 0.0013998, -0.067311, -0.25096", \
-                        "0.040491, 0.039226, 0.035804, 0.026407, 0.00081936, -0.067902, -0.25158", \
-                        "0.040690, 0.039423, 0.036004, 0.026598, 0.0010185, -0.067700, -0.25138", \
-                        "0.041543, 0.040278, 0.036840, 0.027435, 0.0018502, -0.066853, -0.25053", \
-                        "0.043692, 0.042419, 0.038981, 0.029568, 0.0039907, -0.064728, -0.24839");
+                    values ("0.040089, 0.038828, 0.035405, 0.026026, 0.00044080, -0.068290, -0.25198", \
+                        "0.038975, 0.037708, 0.034281, 0.024893, -0.00069529, -0.069426, -0.25311", \
+                        "0.038073, 0.036801, 0.033368, 0.023965, -0.0016313, -0.070358, -0.25404", \
+                        "0.037494, 0.036223, 0.032787, 0.023376, -0.0022199, -0.070947, -0.25463", \
+                        "0.037660, 0.036394, 0.032950, 0.023533, -0.0020535, -0.070781, -0.25446", \
+                        "0.038330, 0.037062, 0.033616, 0.024198, -0.0013955, -0.070122, -0.25379", \
+                        "0.040117, 0.038838, 0.035399, 0.025967, 0.00037368, -0.068351, -0.25202");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_1__tt_n40C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.046704, 0.055854, 0.078928, 0.13715, 0.28990, 0.69602, 1.7802", \
-                        "0.051757, 0.060816, 0.083883, 0.14221, 0.29513, 0.70134, 1.7856", \
-                        "0.062879, 0.071840, 0.094792, 0.15326, 0.30643, 0.71283, 1.7971", \
-                        "0.081498, 0.090525, 0.11347, 0.17186, 0.32525, 0.73196, 1.8164", \
-                        "0.11133, 0.12053, 0.14363, 0.20215, 0.35568, 0.76263, 1.8473", \
-                        "0.16162, 0.17164, 0.19523, 0.25362, 0.40716, 0.81438, 1.8992", \
-                        "0.25668, 0.26935, 0.29476, 0.35304, 0.50609, 0.91329, 1.9986");
+                    values ("0.056138, 0.066178, 0.090941, 0.15341, 0.31782, 0.75539, 1.9234", \
+                        "0.061170, 0.071146, 0.095942, 0.15857, 0.32315, 0.76073, 1.9287", \
+                        "0.072125, 0.082021, 0.10681, 0.16967, 0.33456, 0.77229, 1.9403", \
+                        "0.090974, 0.10095, 0.12579, 0.18869, 0.35389, 0.79191, 1.9601", \
+                        "0.12178, 0.13183, 0.15677, 0.21990, 0.38539, 0.82371, 1.9921", \
+                        "0.17436, 0.18489, 0.21006, 0.27285, 0.43842, 0.87721, 2.0459", \
+                        "0.26999, 0.28184, 0.30795, 0.37054, 0.53568, 0.97460, 2.1438");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.23790, 0.24548, 0.26105, 0.29071, 0.34856, 0.47733, 0.80732", \
-                        "0.23950, 0.24707, 0.26259, 0.29221, 0.35004, 0.47884, 0.80871", \
-                        "0.25129, 0.25882, 0.27433, 0.30391, 0.36175, 0.49054, 0.82054", \
-                        "0.28466, 0.29219, 0.30765, 0.33727, 0.39510, 0.52389, 0.85391", \
-                        "0.35653, 0.36405, 0.37958, 0.40916, 0.46697, 0.59577, 0.92578", \
-                        "0.48474, 0.49235, 0.50796, 0.53773, 0.59577, 0.72463, 1.0545", \
-                        "0.71264, 0.72025, 0.73578, 0.76539, 0.82337, 0.95243, 1.2834");
+                    values ("0.24640, 0.25392, 0.26978, 0.30087, 0.36339, 0.50602, 0.87455", \
+                        "0.24745, 0.25498, 0.27079, 0.30185, 0.36435, 0.50698, 0.87545", \
+                        "0.25835, 0.26584, 0.28162, 0.31265, 0.37513, 0.51777, 0.88627", \
+                        "0.29107, 0.29854, 0.31433, 0.34533, 0.40781, 0.55044, 0.91892", \
+                        "0.36127, 0.36872, 0.38449, 0.41547, 0.47793, 0.62061, 0.98907", \
+                        "0.48599, 0.49353, 0.50942, 0.54064, 0.60334, 0.74598, 1.1146", \
+                        "0.70707, 0.71455, 0.73039, 0.76146, 0.82418, 0.96728, 1.3369");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.027345, 0.038727, 0.068623, 0.14814, 0.36182, 0.93322, 2.4596", \
-                        "0.027358, 0.038782, 0.068584, 0.14816, 0.36183, 0.93320, 2.4595", \
-                        "0.027381, 0.038773, 0.068611, 0.14812, 0.36172, 0.93322, 2.4596", \
-                        "0.028163, 0.039435, 0.068930, 0.14817, 0.36187, 0.93314, 2.4594", \
-                        "0.030110, 0.040898, 0.069944, 0.14881, 0.36208, 0.93319, 2.4596", \
-                        "0.036388, 0.045630, 0.072170, 0.14943, 0.36268, 0.93330, 2.4596", \
-                        "0.050452, 0.057488, 0.078443, 0.15065, 0.36275, 0.93411, 2.4600");
+                    values ("0.034091, 0.046045, 0.077943, 0.16389, 0.39532, 1.0130, 2.6638", \
+                        "0.034093, 0.046127, 0.078001, 0.16405, 0.39528, 1.0132, 2.6640", \
+                        "0.034104, 0.046124, 0.077881, 0.16395, 0.39527, 1.0131, 2.6641", \
+                        "0.035068, 0.046890, 0.078312, 0.16389, 0.39510, 1.0131, 2.6639", \
+                        "0.036708, 0.048233, 0.079314, 0.16469, 0.39543, 1.0132, 2.6640", \
+                        "0.041700, 0.051747, 0.081012, 0.16516, 0.39623, 1.0134, 2.6642", \
+                        "0.052258, 0.060095, 0.084982, 0.16575, 0.39615, 1.0142, 2.6643");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0013352, 0.0035653, 0.0095206, 0.025423, 0.067888, 0.18128");
-                    values ("0.028259, 0.032864, 0.043018, 0.065838, 0.12088, 0.27127, 0.69457", \
-                        "0.028327, 0.032796, 0.043012, 0.065834, 0.12088, 0.27128, 0.69458", \
-                        "0.028373, 0.032889, 0.043071, 0.065832, 0.12088, 0.27128, 0.69457", \
-                        "0.028339, 0.032835, 0.043028, 0.065875, 0.12090, 0.27129, 0.69454", \
-                        "0.028338, 0.032873, 0.043084, 0.065885, 0.12087, 0.27128, 0.69451", \
-                        "0.028548, 0.033197, 0.043439, 0.066349, 0.12125, 0.27138, 0.69454", \
-                        "0.028401, 0.032927, 0.043184, 0.066070, 0.12127, 0.27210, 0.69558");
+                    values ("0.032036, 0.036685, 0.047512, 0.072865, 0.13615, 0.31004, 0.79463", \
+                        "0.031999, 0.036688, 0.047509, 0.072886, 0.13620, 0.31005, 0.79476", \
+                        "0.031984, 0.036666, 0.047468, 0.072879, 0.13623, 0.31005, 0.79475", \
+                        "0.032026, 0.036592, 0.047486, 0.072905, 0.13616, 0.31006, 0.79474", \
+                        "0.032072, 0.036601, 0.047444, 0.072876, 0.13621, 0.30999, 0.79475", \
+                        "0.032307, 0.036954, 0.047886, 0.073430, 0.13657, 0.31012, 0.79475", \
+                        "0.032326, 0.036883, 0.047775, 0.073241, 0.13675, 0.31112, 0.79575");
                 }
             }
         }

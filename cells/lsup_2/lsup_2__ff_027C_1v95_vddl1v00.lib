@@ -54,7 +54,7 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v00") {
         area : 47.546;
         cell_leakage_power : 0.044270;
         leakage_power () {
-            value : 0.052222;
+            value : 0.052221;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045609;
-            rise_capacitance : 0.0045524;
-            fall_capacitance : 0.0045693;
+            capacitance : 0.0045973;
+            rise_capacitance : 0.0045977;
+            fall_capacitance : 0.0045970;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29274;
+            max_capacitance : 0.25822;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.16061, 0.16930, 0.19075, 0.23385, 0.31911, 0.56276, 1.2749", \
-                        "0.16792, 0.17672, 0.19816, 0.24125, 0.32649, 0.57019, 1.2822", \
-                        "0.18568, 0.19439, 0.21582, 0.25889, 0.34417, 0.58783, 1.2999", \
-                        "0.22856, 0.23729, 0.25872, 0.30162, 0.38688, 0.63043, 1.3426", \
-                        "0.33511, 0.34382, 0.36508, 0.40777, 0.49283, 0.73628, 1.4484", \
-                        "0.60030, 0.60886, 0.62985, 0.67182, 0.75634, 0.99926, 1.7111", \
-                        "1.2225, 1.2309, 1.2510, 1.2909, 1.3738, 1.6150, 2.3255");
+                    values ("0.17702, 0.18542, 0.20644, 0.24907, 0.34061, 0.60493, 1.3763", \
+                        "0.18468, 0.19318, 0.21411, 0.25677, 0.34833, 0.61269, 1.3840", \
+                        "0.20280, 0.21121, 0.23215, 0.27481, 0.36632, 0.63065, 1.4020", \
+                        "0.24543, 0.25392, 0.27491, 0.31740, 0.40892, 0.67335, 1.4447", \
+                        "0.34964, 0.35811, 0.37895, 0.42136, 0.51277, 0.77701, 1.5486", \
+                        "0.60820, 0.61651, 0.63715, 0.67906, 0.77005, 1.0338, 1.8052", \
+                        "1.2209, 1.2292, 1.2492, 1.2894, 1.3787, 1.6405, 2.4109");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.70415, 0.70891, 0.72006, 0.74326, 0.78870, 0.88584, 1.1388", \
-                        "0.70966, 0.71444, 0.72559, 0.74883, 0.79429, 0.89145, 1.1444", \
-                        "0.72428, 0.72906, 0.74016, 0.76342, 0.80883, 0.90604, 1.1589", \
-                        "0.76252, 0.76731, 0.77843, 0.80162, 0.84700, 0.94425, 1.1971", \
-                        "0.85925, 0.86401, 0.87511, 0.89824, 0.94353, 1.0406, 1.2935", \
-                        "1.0909, 1.0956, 1.1067, 1.1299, 1.1755, 1.2727, 1.5254", \
-                        "1.6373, 1.6421, 1.6533, 1.6765, 1.7223, 1.8196, 2.0724");
+                    values ("0.67130, 0.67610, 0.68763, 0.71225, 0.76176, 0.87091, 1.1596", \
+                        "0.67689, 0.68171, 0.69326, 0.71791, 0.76744, 0.87662, 1.1652", \
+                        "0.69171, 0.69654, 0.70810, 0.73277, 0.78221, 0.89141, 1.1800", \
+                        "0.73028, 0.73507, 0.74655, 0.77120, 0.82057, 0.92985, 1.2184", \
+                        "0.82682, 0.83160, 0.84309, 0.86765, 0.91710, 1.0261, 1.3146", \
+                        "1.0579, 1.0627, 1.0742, 1.0988, 1.1485, 1.2576, 1.5458", \
+                        "1.6031, 1.6079, 1.6194, 1.6441, 1.6939, 1.8031, 2.0914");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.051635, 0.058026, 0.073297, 0.10155, 0.19864, 0.54315, 1.5596", \
-                        "0.051732, 0.057993, 0.073266, 0.10153, 0.19864, 0.54326, 1.5596", \
-                        "0.051587, 0.057939, 0.073187, 0.10143, 0.19863, 0.54307, 1.5597", \
-                        "0.051391, 0.057750, 0.073022, 0.10124, 0.19859, 0.54324, 1.5599", \
-                        "0.050839, 0.057115, 0.072431, 0.10087, 0.19845, 0.54331, 1.5598", \
-                        "0.049330, 0.055705, 0.071001, 0.099744, 0.19844, 0.54335, 1.5601", \
-                        "0.051619, 0.057085, 0.070859, 0.098487, 0.19825, 0.54350, 1.5597");
+                    values ("0.054134, 0.060361, 0.075545, 0.10695, 0.22010, 0.60384, 1.7308", \
+                        "0.054083, 0.060235, 0.075414, 0.10687, 0.22015, 0.60406, 1.7309", \
+                        "0.054065, 0.060283, 0.075363, 0.10681, 0.22013, 0.60392, 1.7311", \
+                        "0.053966, 0.060133, 0.075308, 0.10678, 0.22010, 0.60406, 1.7310", \
+                        "0.053473, 0.059506, 0.074682, 0.10642, 0.22009, 0.60412, 1.7308", \
+                        "0.052100, 0.058303, 0.073527, 0.10576, 0.22011, 0.60416, 1.7309", \
+                        "0.054889, 0.060519, 0.074378, 0.10568, 0.22005, 0.60405, 1.7312");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.026187, 0.029218, 0.036569, 0.053055, 0.090659, 0.19438, 0.51730", \
-                        "0.026182, 0.029214, 0.036569, 0.053053, 0.090634, 0.19438, 0.51731", \
-                        "0.026184, 0.029225, 0.036573, 0.053053, 0.090667, 0.19439, 0.51728", \
-                        "0.026185, 0.029233, 0.036572, 0.053058, 0.090670, 0.19436, 0.51728", \
-                        "0.026191, 0.029237, 0.036592, 0.053072, 0.090671, 0.19440, 0.51732", \
-                        "0.026194, 0.029200, 0.036596, 0.053101, 0.090677, 0.19439, 0.51728", \
-                        "0.026197, 0.029209, 0.036598, 0.053072, 0.090659, 0.19440, 0.51731");
+                    values ("0.029471, 0.032569, 0.040441, 0.059017, 0.10426, 0.23268, 0.62740", \
+                        "0.029469, 0.032570, 0.040457, 0.058966, 0.10414, 0.23268, 0.62754", \
+                        "0.029488, 0.032557, 0.040421, 0.058970, 0.10426, 0.23270, 0.62738", \
+                        "0.029470, 0.032560, 0.040444, 0.058978, 0.10417, 0.23268, 0.62734", \
+                        "0.029467, 0.032566, 0.040424, 0.059010, 0.10427, 0.23273, 0.62728", \
+                        "0.029476, 0.032582, 0.040428, 0.058972, 0.10423, 0.23276, 0.62737", \
+                        "0.029471, 0.032577, 0.040430, 0.058971, 0.10425, 0.23269, 0.62738");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.057602, 0.058667, 0.062834, 0.077139, 0.12135, 0.25196, 0.63235", \
-                        "0.057491, 0.058589, 0.062746, 0.077047, 0.12125, 0.25187, 0.63227", \
-                        "0.057467, 0.058560, 0.062723, 0.077026, 0.12123, 0.25185, 0.63225", \
-                        "0.057991, 0.059089, 0.063273, 0.077555, 0.12176, 0.25234, 0.63277", \
-                        "0.061202, 0.062314, 0.066513, 0.080827, 0.12495, 0.25545, 0.63593", \
-                        "0.074243, 0.075383, 0.079629, 0.093892, 0.13776, 0.26786, 0.64826", \
-                        "0.10861, 0.10975, 0.11396, 0.12796, 0.17114, 0.30019, 0.67981");
+                    values ("0.053096, 0.054303, 0.058618, 0.073025, 0.11728, 0.24783, 0.62811", \
+                        "0.053011, 0.054215, 0.058529, 0.072937, 0.11720, 0.24776, 0.62804", \
+                        "0.053013, 0.054221, 0.058546, 0.072955, 0.11720, 0.24777, 0.62804", \
+                        "0.053514, 0.054727, 0.059063, 0.073452, 0.11770, 0.24826, 0.62856", \
+                        "0.056108, 0.057340, 0.061675, 0.076099, 0.12031, 0.25083, 0.63118", \
+                        "0.066929, 0.068167, 0.072539, 0.086922, 0.13091, 0.26119, 0.64155", \
+                        "0.097642, 0.098864, 0.10315, 0.11717, 0.16036, 0.28952, 0.66930");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.079017, 0.076832, 0.071015, 0.055366, 0.010790, -0.11941, -0.49938", \
-                        "0.078664, 0.076484, 0.070670, 0.055043, 0.010468, -0.11973, -0.49972", \
-                        "0.078108, 0.075923, 0.070115, 0.054465, 0.0099004, -0.12031, -0.50029", \
-                        "0.077384, 0.075197, 0.069359, 0.053724, 0.0091209, -0.12107, -0.50106", \
-                        "0.076675, 0.074487, 0.068661, 0.053002, 0.0083829, -0.12179, -0.50176", \
-                        "0.076086, 0.073893, 0.068060, 0.052400, 0.0078222, -0.12235, -0.50235", \
-                        "0.076083, 0.073896, 0.068081, 0.052425, 0.0078762, -0.12228, -0.50222");
+                    values ("0.070319, 0.068198, 0.062484, 0.046941, 0.0023436, -0.12793, -0.50798", \
+                        "0.070008, 0.067892, 0.062179, 0.046634, 0.0020412, -0.12823, -0.50829", \
+                        "0.069509, 0.067383, 0.061679, 0.046136, 0.0015221, -0.12874, -0.50879", \
+                        "0.068839, 0.066725, 0.061005, 0.045461, 0.00083282, -0.12943, -0.50947", \
+                        "0.068177, 0.066052, 0.060347, 0.044773, 0.00016232, -0.13010, -0.51015", \
+                        "0.067622, 0.065497, 0.059779, 0.044198, -0.00037805, -0.13064, -0.51068", \
+                        "0.067902, 0.065793, 0.060070, 0.044518, -0.000037640, -0.13030, -0.51031");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.16061, 0.16930, 0.19075, 0.23385, 0.31911, 0.56276, 1.2749", \
-                        "0.16792, 0.17672, 0.19816, 0.24125, 0.32649, 0.57019, 1.2822", \
-                        "0.18568, 0.19439, 0.21582, 0.25889, 0.34417, 0.58783, 1.2999", \
-                        "0.22856, 0.23729, 0.25872, 0.30162, 0.38688, 0.63043, 1.3426", \
-                        "0.33511, 0.34382, 0.36508, 0.40777, 0.49283, 0.73628, 1.4484", \
-                        "0.60030, 0.60886, 0.62985, 0.67182, 0.75634, 0.99926, 1.7111", \
-                        "1.2225, 1.2309, 1.2510, 1.2909, 1.3738, 1.6150, 2.3255");
+                    values ("0.17702, 0.18542, 0.20644, 0.24907, 0.34061, 0.60493, 1.3763", \
+                        "0.18468, 0.19318, 0.21411, 0.25677, 0.34833, 0.61269, 1.3840", \
+                        "0.20280, 0.21121, 0.23215, 0.27481, 0.36632, 0.63065, 1.4020", \
+                        "0.24543, 0.25392, 0.27491, 0.31740, 0.40892, 0.67335, 1.4447", \
+                        "0.34964, 0.35811, 0.37895, 0.42136, 0.51277, 0.77701, 1.5486", \
+                        "0.60820, 0.61651, 0.63715, 0.67906, 0.77005, 1.0338, 1.8052", \
+                        "1.2209, 1.2292, 1.2492, 1.2894, 1.3787, 1.6405, 2.4109");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.70415, 0.70891, 0.72006, 0.74326, 0.78870, 0.88584, 1.1388", \
-                        "0.70966, 0.71444, 0.72559, 0.74883, 0.79429, 0.89145, 1.1444", \
-                        "0.72428, 0.72906, 0.74016, 0.76342, 0.80883, 0.90604, 1.1589", \
-                        "0.76252, 0.76731, 0.77843, 0.80162, 0.84700, 0.94425, 1.1971", \
-                        "0.85925, 0.86401, 0.87511, 0.89824, 0.94353, 1.0406, 1.2935", \
-                        "1.0909, 1.0956, 1.1067, 1.1299, 1.1755, 1.2727, 1.5254", \
-                        "1.6373, 1.6421, 1.6533, 1.6765, 1.7223, 1.8196, 2.0724");
+                    values ("0.67130, 0.67610, 0.68763, 0.71225, 0.76176, 0.87091, 1.1596", \
+                        "0.67689, 0.68171, 0.69326, 0.71791, 0.76744, 0.87662, 1.1652", \
+                        "0.69171, 0.69654, 0.70810, 0.73277, 0.78221, 0.89141, 1.1800", \
+                        "0.73028, 0.73507, 0.74655, 0.77120, 0.82057, 0.92985, 1.2184", \
+                        "0.82682, 0.83160, 0.84309, 0.86765, 0.91710, 1.0261, 1.3146", \
+                        "1.0579, 1.0627, 1.0742, 1.0988, 1.1485, 1.2576, 1.5458", \
+                        "1.6031, 1.6079, 1.6194, 1.6441, 1.6939, 1.8031, 2.0914");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.051635, 0.058026, 0.073297, 0.10155, 0.19864, 0.54315, 1.5596", \
-                        "0.051732, 0.057993, 0.073266, 0.10153, 0.19864, 0.54326, 1.5596", \
-                        "0.051587, 0.057939, 0.073187, 0.10143, 0.19863, 0.54307, 1.5597", \
-                        "0.051391, 0.057750, 0.073022, 0.10124, 0.19859, 0.54324, 1.5599", \
-                        "0.050839, 0.057115, 0.072431, 0.10087, 0.19845, 0.54331, 1.5598", \
-                        "0.049330, 0.055705, 0.071001, 0.099744, 0.19844, 0.54335, 1.5601", \
-                        "0.051619, 0.057085, 0.070859, 0.098487, 0.19825, 0.54350, 1.5597");
+                    values ("0.054134, 0.060361, 0.075545, 0.10695, 0.22010, 0.60384, 1.7308", \
+                        "0.054083, 0.060235, 0.075414, 0.10687, 0.22015, 0.60406, 1.7309", \
+                        "0.054065, 0.060283, 0.075363, 0.10681, 0.22013, 0.60392, 1.7311", \
+                        "0.053966, 0.060133, 0.075308, 0.10678, 0.22010, 0.60406, 1.7310", \
+                        "0.053473, 0.059506, 0.074682, 0.10642, 0.22009, 0.60412, 1.7308", \
+                        "0.052100, 0.058303, 0.073527, 0.10576, 0.22011, 0.60416, 1.7309", \
+                        "0.054889, 0.060519, 0.074378, 0.10568, 0.22005, 0.60405, 1.7312");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.026187, 0.029218, 0.036569, 0.053055, 0.090659, 0.19438, 0.51730", \
-                        "0.026182, 0.029214, 0.036569, 0.053053, 0.090634, 0.19438, 0.51731", \
-                        "0.026184, 0.029225, 0.036573, 0.053053, 0.090667, 0.19439, 0.51728", \
-                        "0.026185, 0.029233, 0.036572, 0.053058, 0.090670, 0.19436, 0.51728", \
-                        "0.026191, 0.029237, 0.036592, 0.053072, 0.090671, 0.19440, 0.51732", \
-                        "0.026194, 0.029200, 0.036596, 0.053101, 0.090677, 0.19439, 0.51728", \
-                        "0.026197, 0.029209, 0.036598, 0.053072, 0.090659, 0.19440, 0.51731");
+                    values ("0.029471, 0.032569, 0.040441, 0.059017, 0.10426, 0.23268, 0.62740", \
+                        "0.029469, 0.032570, 0.040457, 0.058966, 0.10414, 0.23268, 0.62754", \
+                        "0.029488, 0.032557, 0.040421, 0.058970, 0.10426, 0.23270, 0.62738", \
+                        "0.029470, 0.032560, 0.040444, 0.058978, 0.10417, 0.23268, 0.62734", \
+                        "0.029467, 0.032566, 0.040424, 0.059010, 0.10427, 0.23273, 0.62728", \
+                        "0.029476, 0.032582, 0.040428, 0.058972, 0.10423, 0.23276, 0.62737", \
+                        "0.029471, 0.032577, 0.040430, 0.058971, 0.10425, 0.23269, 0.62738");
                 }
             }
         }

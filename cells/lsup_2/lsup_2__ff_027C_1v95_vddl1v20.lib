@@ -54,7 +54,7 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v20") {
         area : 47.546;
         cell_leakage_power : 0.044823;
         leakage_power () {
-            value : 0.052831;
+            value : 0.052830;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046585;
-            rise_capacitance : 0.0046612;
-            fall_capacitance : 0.0046558;
+            capacitance : 0.0046957;
+            rise_capacitance : 0.0046952;
+            fall_capacitance : 0.0046963;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29280;
+            max_capacitance : 0.25825;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.070170, 0.076028, 0.089926, 0.12217, 0.20771, 0.45316, 1.1655", \
-                        "0.076798, 0.082648, 0.096537, 0.12878, 0.21431, 0.45975, 1.1721", \
-                        "0.092699, 0.098544, 0.11241, 0.14459, 0.23005, 0.47553, 1.1880", \
-                        "0.13189, 0.13770, 0.15143, 0.18334, 0.26856, 0.51408, 1.2268", \
-                        "0.22445, 0.23079, 0.24515, 0.27665, 0.36108, 0.60629, 1.3191", \
-                        "0.41903, 0.42656, 0.44417, 0.47878, 0.56190, 0.80579, 1.5182", \
-                        "0.83204, 0.84026, 0.86002, 0.89892, 0.98142, 1.2232, 1.9340");
+                    values ("0.079728, 0.085807, 0.10046, 0.13517, 0.22759, 0.49325, 1.2650", \
+                        "0.086452, 0.092534, 0.10718, 0.14189, 0.23430, 0.49993, 1.2716", \
+                        "0.10232, 0.10841, 0.12304, 0.15769, 0.25010, 0.51583, 1.2874", \
+                        "0.14103, 0.14708, 0.16158, 0.19601, 0.28831, 0.55414, 1.3260", \
+                        "0.23409, 0.24028, 0.25476, 0.28862, 0.38029, 0.64601, 1.4179", \
+                        "0.42815, 0.43549, 0.45288, 0.48853, 0.57894, 0.84358, 1.6154", \
+                        "0.83366, 0.84176, 0.86142, 0.90072, 0.99011, 1.2526, 2.0234");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.32422, 0.32902, 0.34015, 0.36339, 0.40892, 0.50604, 0.75881", \
-                        "0.32898, 0.33376, 0.34492, 0.36813, 0.41366, 0.51081, 0.76358", \
-                        "0.34281, 0.34754, 0.35867, 0.38191, 0.42742, 0.52453, 0.77739", \
-                        "0.37945, 0.38416, 0.39526, 0.41848, 0.46401, 0.56110, 0.81400", \
-                        "0.46956, 0.47434, 0.48542, 0.50860, 0.55406, 0.65114, 0.90395", \
-                        "0.68026, 0.68501, 0.69610, 0.71931, 0.76481, 0.86182, 1.1146", \
-                        "1.0936, 1.0984, 1.1095, 1.1327, 1.1783, 1.2755, 1.5283");
+                    values ("0.32440, 0.32924, 0.34075, 0.36545, 0.41515, 0.52420, 0.81275", \
+                        "0.32931, 0.33413, 0.34564, 0.37038, 0.42007, 0.52912, 0.81767", \
+                        "0.34316, 0.34795, 0.35948, 0.38418, 0.43385, 0.54289, 0.83135", \
+                        "0.37950, 0.38425, 0.39581, 0.42051, 0.47016, 0.57919, 0.86777", \
+                        "0.46912, 0.47393, 0.48542, 0.51009, 0.55966, 0.66863, 0.95714", \
+                        "0.67697, 0.68178, 0.69329, 0.71794, 0.76757, 0.87651, 1.1649", \
+                        "1.0771, 1.0819, 1.0934, 1.1182, 1.1679, 1.2771, 1.5655");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024112, 0.029029, 0.041500, 0.077782, 0.19417, 0.54284, 1.5596", \
-                        "0.024114, 0.029051, 0.041494, 0.077753, 0.19416, 0.54265, 1.5596", \
-                        "0.024094, 0.029019, 0.041455, 0.077718, 0.19402, 0.54251, 1.5595", \
-                        "0.024053, 0.028970, 0.041409, 0.077752, 0.19400, 0.54273, 1.5596", \
-                        "0.028664, 0.033343, 0.044529, 0.078546, 0.19423, 0.54286, 1.5590", \
-                        "0.038455, 0.044243, 0.056518, 0.085761, 0.19479, 0.54300, 1.5596", \
-                        "0.049492, 0.054921, 0.068569, 0.095786, 0.19694, 0.54294, 1.5598");
+                    values ("0.028496, 0.033607, 0.047234, 0.087727, 0.21698, 0.60372, 1.7307", \
+                        "0.028557, 0.033589, 0.047211, 0.087751, 0.21704, 0.60365, 1.7307", \
+                        "0.028494, 0.033600, 0.047234, 0.087708, 0.21697, 0.60374, 1.7305", \
+                        "0.028458, 0.033514, 0.047136, 0.087727, 0.21702, 0.60375, 1.7306", \
+                        "0.031491, 0.036236, 0.049041, 0.088292, 0.21724, 0.60341, 1.7306", \
+                        "0.041270, 0.046821, 0.059513, 0.093716, 0.21779, 0.60343, 1.7307", \
+                        "0.052828, 0.058479, 0.072167, 0.10334, 0.21939, 0.60399, 1.7310");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025643, 0.028708, 0.036043, 0.052616, 0.090338, 0.19426, 0.51731", \
-                        "0.025650, 0.028703, 0.036066, 0.052589, 0.090341, 0.19428, 0.51728", \
-                        "0.025681, 0.028715, 0.036047, 0.052624, 0.090349, 0.19428, 0.51726", \
-                        "0.025682, 0.028699, 0.036067, 0.052605, 0.090331, 0.19427, 0.51731", \
-                        "0.025655, 0.028708, 0.036068, 0.052599, 0.090357, 0.19426, 0.51728", \
-                        "0.025650, 0.028709, 0.036070, 0.052623, 0.090329, 0.19428, 0.51728", \
-                        "0.025743, 0.028796, 0.036162, 0.052741, 0.090517, 0.19441, 0.51740");
+                    values ("0.029237, 0.032340, 0.040219, 0.058789, 0.10415, 0.23269, 0.62748", \
+                        "0.029239, 0.032371, 0.040207, 0.058787, 0.10415, 0.23273, 0.62742", \
+                        "0.029247, 0.032359, 0.040226, 0.058786, 0.10416, 0.23272, 0.62728", \
+                        "0.029227, 0.032325, 0.040206, 0.058787, 0.10416, 0.23271, 0.62745", \
+                        "0.029223, 0.032350, 0.040224, 0.058814, 0.10413, 0.23276, 0.62725", \
+                        "0.029227, 0.032328, 0.040197, 0.058780, 0.10416, 0.23276, 0.62728", \
+                        "0.029289, 0.032404, 0.040294, 0.058894, 0.10430, 0.23291, 0.62753");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.040956, 0.042664, 0.047883, 0.063555, 0.10904, 0.24012, 0.62052", \
-                        "0.040923, 0.042631, 0.047852, 0.063525, 0.10900, 0.24008, 0.62049", \
-                        "0.041123, 0.042828, 0.048045, 0.063686, 0.10913, 0.24024, 0.62067", \
-                        "0.042664, 0.044367, 0.049548, 0.065051, 0.11037, 0.24152, 0.62205", \
-                        "0.049612, 0.051210, 0.056167, 0.071327, 0.11626, 0.24727, 0.62793", \
-                        "0.065963, 0.067356, 0.071948, 0.086562, 0.13078, 0.26114, 0.64170", \
-                        "0.097870, 0.099065, 0.10332, 0.11741, 0.16076, 0.29008, 0.66993");
+                    values ("0.037448, 0.039168, 0.044410, 0.060079, 0.10542, 0.23634, 0.61666", \
+                        "0.037415, 0.039132, 0.044375, 0.060041, 0.10539, 0.23631, 0.61663", \
+                        "0.037597, 0.039314, 0.044546, 0.060195, 0.10554, 0.23648, 0.61681", \
+                        "0.038936, 0.040647, 0.045851, 0.061395, 0.10667, 0.23768, 0.61808", \
+                        "0.045103, 0.046721, 0.051730, 0.066945, 0.11192, 0.24290, 0.62339", \
+                        "0.059656, 0.061106, 0.065782, 0.080482, 0.12479, 0.25532, 0.63579", \
+                        "0.088016, 0.089277, 0.093607, 0.10773, 0.15115, 0.28060, 0.66061");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.057907, 0.055742, 0.049987, 0.034511, -0.0099317, -0.14019, -0.52027", \
-                        "0.057395, 0.055232, 0.049486, 0.034007, -0.010448, -0.14070, -0.52077", \
-                        "0.056760, 0.054597, 0.048833, 0.033345, -0.011111, -0.14138, -0.52148", \
-                        "0.056165, 0.053994, 0.048229, 0.032730, -0.011730, -0.14200, -0.52206", \
-                        "0.055702, 0.053544, 0.047784, 0.032279, -0.012193, -0.14245, -0.52249", \
-                        "0.057321, 0.055149, 0.049382, 0.033882, -0.010599, -0.14085, -0.52091", \
-                        "0.063732, 0.061573, 0.055794, 0.040270, -0.0042362, -0.13447, -0.51448");
+                    values ("0.052750, 0.050646, 0.044976, 0.029526, -0.014994, -0.14534, -0.52544", \
+                        "0.052322, 0.050215, 0.044544, 0.029097, -0.015424, -0.14576, -0.52587", \
+                        "0.051753, 0.049646, 0.043975, 0.028524, -0.016005, -0.14635, -0.52644", \
+                        "0.051195, 0.049086, 0.043405, 0.027947, -0.016595, -0.14694, -0.52702", \
+                        "0.050752, 0.048643, 0.042966, 0.027509, -0.017045, -0.14739, -0.52747", \
+                        "0.052363, 0.050254, 0.044585, 0.029110, -0.015439, -0.14578, -0.52585", \
+                        "0.057858, 0.055731, 0.050051, 0.034578, -0.0099883, -0.14029, -0.52035");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.070170, 0.076028, 0.089926, 0.12217, 0.20771, 0.45316, 1.1655", \
-                        "0.076798, 0.082648, 0.096537, 0.12878, 0.21431, 0.45975, 1.1721", \
-                        "0.092699, 0.098544, 0.11241, 0.14459, 0.23005, 0.47553, 1.1880", \
-                        "0.13189, 0.13770, 0.15143, 0.18334, 0.26856, 0.51408, 1.2268", \
-                        "0.22445, 0.23079, 0.24515, 0.27665, 0.36108, 0.60629, 1.3191", \
-                        "0.41903, 0.42656, 0.44417, 0.47878, 0.56190, 0.80579, 1.5182", \
-                        "0.83204, 0.84026, 0.86002, 0.89892, 0.98142, 1.2232, 1.9340");
+                    values ("0.079728, 0.085807, 0.10046, 0.13517, 0.22759, 0.49325, 1.2650", \
+                        "0.086452, 0.092534, 0.10718, 0.14189, 0.23430, 0.49993, 1.2716", \
+                        "0.10232, 0.10841, 0.12304, 0.15769, 0.25010, 0.51583, 1.2874", \
+                        "0.14103, 0.14708, 0.16158, 0.19601, 0.28831, 0.55414, 1.3260", \
+                        "0.23409, 0.24028, 0.25476, 0.28862, 0.38029, 0.64601, 1.4179", \
+                        "0.42815, 0.43549, 0.45288, 0.48853, 0.57894, 0.84358, 1.6154", \
+                        "0.83366, 0.84176, 0.86142, 0.90072, 0.99011, 1.2526, 2.0234");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.32422, 0.32902, 0.34015, 0.36339, 0.40892, 0.50604, 0.75881", \
-                        "0.32898, 0.33376, 0.34492, 0.36813, 0.41366, 0.51081, 0.76358", \
-                        "0.34281, 0.34754, 0.35867, 0.38191, 0.42742, 0.52453, 0.77739", \
-                        "0.37945, 0.38416, 0.39526, 0.41848, 0.46401, 0.56110, 0.81400", \
-                        "0.46956, 0.47434, 0.48542, 0.50860, 0.55406, 0.65114, 0.90395", \
-                        "0.68026, 0.68501, 0.69610, 0.71931, 0.76481, 0.86182, 1.1146", \
-                        "1.0936, 1.0984, 1.1095, 1.1327, 1.1783, 1.2755, 1.5283");
+                    values ("0.32440, 0.32924, 0.34075, 0.36545, 0.41515, 0.52420, 0.81275", \
+                        "0.32931, 0.33413, 0.34564, 0.37038, 0.42007, 0.52912, 0.81767", \
+                        "0.34316, 0.34795, 0.35948, 0.38418, 0.43385, 0.54289, 0.83135", \
+                        "0.37950, 0.38425, 0.39581, 0.42051, 0.47016, 0.57919, 0.86777", \
+                        "0.46912, 0.47393, 0.48542, 0.51009, 0.55966, 0.66863, 0.95714", \
+                        "0.67697, 0.68178, 0.69329, 0.71794, 0.76757, 0.87651, 1.1649", \
+                        "1.0771, 1.0819, 1.0934, 1.1182, 1.1679, 1.2771, 1.5655");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024112, 0.029029, 0.041500, 0.077782, 0.19417, 0.54284, 1.5596", \
-                        "0.024114, 0.029051, 0.041494, 0.077753, 0.19416, 0.54265, 1.5596", \
-                        "0.024094, 0.029019, 0.041455, 0.077718, 0.19402, 0.54251, 1.5595", \
-                        "0.024053, 0.028970, 0.041409, 0.077752, 0.19400, 0.54273, 1.5596", \
-                        "0.028664, 0.033343, 0.044529, 0.078546, 0.19423, 0.54286, 1.5590", \
-                        "0.038455, 0.044243, 0.056518, 0.085761, 0.19479, 0.54300, 1.5596", \
-                        "0.049492, 0.054921, 0.068569, 0.095786, 0.19694, 0.54294, 1.5598");
+                    values ("0.028496, 0.033607, 0.047234, 0.087727, 0.21698, 0.60372, 1.7307", \
+                        "0.028557, 0.033589, 0.047211, 0.087751, 0.21704, 0.60365, 1.7307", \
+                        "0.028494, 0.033600, 0.047234, 0.087708, 0.21697, 0.60374, 1.7305", \
+                        "0.028458, 0.033514, 0.047136, 0.087727, 0.21702, 0.60375, 1.7306", \
+                        "0.031491, 0.036236, 0.049041, 0.088292, 0.21724, 0.60341, 1.7306", \
+                        "0.041270, 0.046821, 0.059513, 0.093716, 0.21779, 0.60343, 1.7307", \
+                        "0.052828, 0.058479, 0.072167, 0.10334, 0.21939, 0.60399, 1.7310");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025643, 0.028708, 0.036043, 0.052616, 0.090338, 0.19426, 0.51731", \
-                        "0.025650, 0.028703, 0.036066, 0.052589, 0.090341, 0.19428, 0.51728", \
-                        "0.025681, 0.028715, 0.036047, 0.052624, 0.090349, 0.19428, 0.51726", \
-                        "0.025682, 0.028699, 0.036067, 0.052605, 0.090331, 0.19427, 0.51731", \
-                        "0.025655, 0.028708, 0.036068, 0.052599, 0.090357, 0.19426, 0.51728", \
-                        "0.025650, 0.028709, 0.036070, 0.052623, 0.090329, 0.19428, 0.51728", \
-                        "0.025743, 0.028796, 0.036162, 0.052741, 0.090517, 0.19441, 0.51740");
+                    values ("0.029237, 0.032340, 0.040219, 0.058789, 0.10415, 0.23269, 0.62748", \
+                        "0.029239, 0.032371, 0.040207, 0.058787, 0.10415, 0.23273, 0.62742", \
+                        "0.029247, 0.032359, 0.040226, 0.058786, 0.10416, 0.23272, 0.62728", \
+                        "0.029227, 0.032325, 0.040206, 0.058787, 0.10416, 0.23271, 0.62745", \
+                        "0.029223, 0.032350, 0.040224, 0.058814, 0.10413, 0.23276, 0.62725", \
+                        "0.029227, 0.032328, 0.040197, 0.058780, 0.10416, 0.23276, 0.62728", \
+                        "0.029289, 0.032404, 0.040294, 0.058894, 0.10430, 0.23291, 0.62753");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047329;
-            rise_capacitance : 0.0047362;
-            fall_capacitance : 0.0047295;
+            capacitance : 0.0047776;
+            rise_capacitance : 0.0047780;
+            fall_capacitance : 0.0047772;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29283;
+            max_capacitance : 0.25826;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.050117, 0.054712, 0.066594, 0.097927, 0.18351, 0.42886, 1.1412", \
-                        "0.056012, 0.060606, 0.072470, 0.10377, 0.18935, 0.43468, 1.1471", \
-                        "0.070343, 0.074908, 0.086683, 0.11779, 0.20334, 0.44883, 1.1613", \
-                        "0.10383, 0.10852, 0.12019, 0.15085, 0.23613, 0.48177, 1.1945", \
-                        "0.16754, 0.17361, 0.18738, 0.21840, 0.30288, 0.54829, 1.2611", \
-                        "0.29271, 0.30006, 0.31714, 0.35096, 0.43430, 0.67864, 1.3911", \
-                        "0.55079, 0.55896, 0.57840, 0.61655, 0.69903, 0.94116, 1.6527");
+                    values ("0.057308, 0.062394, 0.075635, 0.10968, 0.20209, 0.46759, 1.2393", \
+                        "0.063214, 0.068301, 0.081535, 0.11555, 0.20798, 0.47354, 1.2451", \
+                        "0.077440, 0.082497, 0.095646, 0.12954, 0.22200, 0.48768, 1.2594", \
+                        "0.11121, 0.11622, 0.12913, 0.16264, 0.25501, 0.52089, 1.2927", \
+                        "0.17714, 0.18313, 0.19719, 0.23071, 0.32246, 0.58820, 1.3602", \
+                        "0.30321, 0.31037, 0.32723, 0.36229, 0.45298, 0.71802, 1.4899", \
+                        "0.55562, 0.56357, 0.58289, 0.62152, 0.71102, 0.97406, 1.7452");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.23943, 0.24420, 0.25533, 0.27854, 0.32406, 0.42113, 0.67390", \
-                        "0.24305, 0.24779, 0.25889, 0.28212, 0.32762, 0.42470, 0.67747", \
-                        "0.25534, 0.26008, 0.27115, 0.29434, 0.33984, 0.43691, 0.68971", \
-                        "0.28874, 0.29345, 0.30457, 0.32777, 0.37323, 0.47032, 0.72322", \
-                        "0.36877, 0.37352, 0.38462, 0.40776, 0.45324, 0.55026, 0.80311", \
-                        "0.51831, 0.52308, 0.53417, 0.55741, 0.60289, 0.69994, 0.95282", \
-                        "0.77230, 0.77708, 0.78816, 0.81138, 0.85691, 0.95413, 1.2073");
+                    values ("0.24658, 0.25138, 0.26290, 0.28762, 0.33727, 0.44630, 0.73483", \
+                        "0.25025, 0.25505, 0.26658, 0.29129, 0.34096, 0.44999, 0.73852", \
+                        "0.26231, 0.26711, 0.27860, 0.30331, 0.35296, 0.46199, 0.75049", \
+                        "0.29531, 0.30010, 0.31159, 0.33623, 0.38585, 0.49492, 0.78344", \
+                        "0.37398, 0.37879, 0.39029, 0.41493, 0.46453, 0.57357, 0.86212", \
+                        "0.51791, 0.52273, 0.53425, 0.55898, 0.60860, 0.71757, 1.0061", \
+                        "0.76126, 0.76607, 0.77760, 0.80229, 0.85200, 0.96121, 1.2501");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.017676, 0.022171, 0.035473, 0.075180, 0.19372, 0.54263, 1.5595", \
-                        "0.017685, 0.022169, 0.035479, 0.075184, 0.19372, 0.54263, 1.5591", \
-                        "0.017664, 0.022160, 0.035511, 0.075207, 0.19377, 0.54251, 1.5590", \
-                        "0.019663, 0.023803, 0.036203, 0.075222, 0.19351, 0.54273, 1.5591", \
-                        "0.027033, 0.031561, 0.042673, 0.077437, 0.19383, 0.54253, 1.5593", \
-                        "0.036789, 0.042215, 0.054289, 0.084102, 0.19443, 0.54293, 1.5596", \
-                        "0.047480, 0.053105, 0.066517, 0.093899, 0.19635, 0.54288, 1.5594");
+                    values ("0.021953, 0.027069, 0.041974, 0.085624, 0.21677, 0.60348, 1.7303", \
+                        "0.021971, 0.027105, 0.042003, 0.085565, 0.21677, 0.60348, 1.7304", \
+                        "0.021994, 0.027100, 0.042014, 0.085631, 0.21675, 0.60360, 1.7306", \
+                        "0.023109, 0.027977, 0.042433, 0.085609, 0.21659, 0.60362, 1.7305", \
+                        "0.030108, 0.034695, 0.047450, 0.087353, 0.21698, 0.60363, 1.7305", \
+                        "0.039351, 0.044809, 0.057212, 0.092392, 0.21742, 0.60361, 1.7305", \
+                        "0.050678, 0.056106, 0.069784, 0.10133, 0.21906, 0.60399, 1.7309");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025558, 0.028607, 0.035974, 0.052494, 0.090239, 0.19426, 0.51728", \
-                        "0.025570, 0.028599, 0.035952, 0.052496, 0.090248, 0.19425, 0.51729", \
-                        "0.025546, 0.028608, 0.035979, 0.052506, 0.090296, 0.19425, 0.51731", \
-                        "0.025549, 0.028614, 0.035972, 0.052512, 0.090300, 0.19426, 0.51731", \
-                        "0.025548, 0.028614, 0.035967, 0.052523, 0.090255, 0.19425, 0.51726", \
-                        "0.025683, 0.028758, 0.036133, 0.052666, 0.090386, 0.19429, 0.51735", \
-                        "0.025656, 0.028704, 0.036095, 0.052682, 0.090479, 0.19457, 0.51779");
+                    values ("0.029206, 0.032309, 0.040209, 0.058756, 0.10414, 0.23268, 0.62740", \
+                        "0.029192, 0.032308, 0.040176, 0.058748, 0.10415, 0.23268, 0.62740", \
+                        "0.029185, 0.032309, 0.040179, 0.058754, 0.10415, 0.23271, 0.62739", \
+                        "0.029192, 0.032290, 0.040175, 0.058744, 0.10415, 0.23267, 0.62740", \
+                        "0.029162, 0.032267, 0.040153, 0.058744, 0.10415, 0.23271, 0.62739", \
+                        "0.029335, 0.032458, 0.040369, 0.058912, 0.10420, 0.23270, 0.62744", \
+                        "0.029268, 0.032376, 0.040259, 0.058933, 0.10435, 0.23308, 0.62808");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.037491, 0.039349, 0.044852, 0.060834, 0.10635, 0.23732, 0.61763", \
-                        "0.037518, 0.039376, 0.044873, 0.060824, 0.10634, 0.23732, 0.61765", \
-                        "0.037902, 0.039748, 0.045184, 0.061033, 0.10654, 0.23759, 0.61795", \
-                        "0.040273, 0.042047, 0.047339, 0.062964, 0.10836, 0.23952, 0.62002", \
-                        "0.046892, 0.048526, 0.053552, 0.068803, 0.11384, 0.24493, 0.62557", \
-                        "0.061184, 0.062614, 0.067289, 0.082001, 0.12634, 0.25691, 0.63750", \
-                        "0.089663, 0.090888, 0.095196, 0.10938, 0.15288, 0.28243, 0.66243");
+                    values ("0.034084, 0.035939, 0.041436, 0.057347, 0.10268, 0.23351, 0.61377", \
+                        "0.034084, 0.035940, 0.041433, 0.057333, 0.10268, 0.23352, 0.61378", \
+                        "0.034443, 0.036289, 0.041736, 0.057570, 0.10294, 0.23383, 0.61412", \
+                        "0.036605, 0.038383, 0.043689, 0.059334, 0.10467, 0.23568, 0.61605", \
+                        "0.042681, 0.044340, 0.049403, 0.064696, 0.10976, 0.24077, 0.62126", \
+                        "0.055541, 0.057023, 0.061764, 0.076557, 0.12101, 0.25165, 0.63214", \
+                        "0.080779, 0.082071, 0.086468, 0.10070, 0.14430, 0.27401, 0.65413");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.056110, 0.053963, 0.048230, 0.032770, -0.011662, -0.14196, -0.52204", \
-                        "0.055360, 0.053191, 0.047457, 0.031997, -0.012445, -0.14275, -0.52282", \
-                        "0.054581, 0.052411, 0.046653, 0.031181, -0.013278, -0.14357, -0.52364", \
-                        "0.053927, 0.051766, 0.046021, 0.030546, -0.013929, -0.14422, -0.52434", \
-                        "0.054387, 0.052226, 0.046471, 0.030996, -0.013490, -0.14377, -0.52383", \
-                        "0.057177, 0.055011, 0.049251, 0.033745, -0.010750, -0.14103, -0.52109", \
-                        "0.062807, 0.060650, 0.054901, 0.039381, -0.0051359, -0.13539, -0.51542");
+                    values ("0.051710, 0.049600, 0.043934, 0.028506, -0.016019, -0.14639, -0.52648", \
+                        "0.051062, 0.048958, 0.043284, 0.027859, -0.016671, -0.14704, -0.52714", \
+                        "0.050330, 0.048216, 0.042545, 0.027106, -0.017432, -0.14779, -0.52789", \
+                        "0.049706, 0.047601, 0.041930, 0.026477, -0.018077, -0.14843, -0.52852", \
+                        "0.050149, 0.048044, 0.042382, 0.026930, -0.017633, -0.14798, -0.52806", \
+                        "0.052478, 0.050357, 0.044685, 0.029215, -0.015350, -0.14570, -0.52578", \
+                        "0.057289, 0.055177, 0.049498, 0.034011, -0.010559, -0.14090, -0.52096");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.050117, 0.054712, 0.066594, 0.097927, 0.18351, 0.42886, 1.1412", \
-                        "0.056012, 0.060606, 0.072470, 0.10377, 0.18935, 0.43468, 1.1471", \
-                        "0.070343, 0.074908, 0.086683, 0.11779, 0.20334, 0.44883, 1.1613", \
-                        "0.10383, 0.10852, 0.12019, 0.15085, 0.23613, 0.48177, 1.1945", \
-                        "0.16754, 0.17361, 0.18738, 0.21840, 0.30288, 0.54829, 1.2611", \
-                        "0.29271, 0.30006, 0.31714, 0.35096, 0.43430, 0.67864, 1.3911", \
-                        "0.55079, 0.55896, 0.57840, 0.61655, 0.69903, 0.94116, 1.6527");
+                    values ("0.057308, 0.062394, 0.075635, 0.10968, 0.20209, 0.46759, 1.2393", \
+                        "0.063214, 0.068301, 0.081535, 0.11555, 0.20798, 0.47354, 1.2451", \
+                        "0.077440, 0.082497, 0.095646, 0.12954, 0.22200, 0.48768, 1.2594", \
+                        "0.11121, 0.11622, 0.12913, 0.16264, 0.25501, 0.52089, 1.2927", \
+                        "0.17714, 0.18313, 0.19719, 0.23071, 0.32246, 0.58820, 1.3602", \
+                        "0.30321, 0.31037, 0.32723, 0.36229, 0.45298, 0.71802, 1.4899", \
+                        "0.55562, 0.56357, 0.58289, 0.62152, 0.71102, 0.97406, 1.7452");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.23943, 0.24420, 0.25533, 0.27854, 0.32406, 0.42113, 0.67390", \
-                        "0.24305, 0.24779, 0.25889, 0.28212, 0.32762, 0.42470, 0.67747", \
-                        "0.25534, 0.26008, 0.27115, 0.29434, 0.33984, 0.43691, 0.68971", \
-                        "0.28874, 0.29345, 0.30457, 0.32777, 0.37323, 0.47032, 0.72322", \
-                        "0.36877, 0.37352, 0.38462, 0.40776, 0.45324, 0.55026, 0.80311", \
-                        "0.51831, 0.52308, 0.53417, 0.55741, 0.60289, 0.69994, 0.95282", \
-                        "0.77230, 0.77708, 0.78816, 0.81138, 0.85691, 0.95413, 1.2073");
+                    values ("0.24658, 0.25138, 0.26290, 0.28762, 0.33727, 0.44630, 0.73483", \
+                        "0.25025, 0.25505, 0.26658, 0.29129, 0.34096, 0.44999, 0.73852", \
+                        "0.26231, 0.26711, 0.27860, 0.30331, 0.35296, 0.46199, 0.75049", \
+                        "0.29531, 0.30010, 0.31159, 0.33623, 0.38585, 0.49492, 0.78344", \
+                        "0.37398, 0.37879, 0.39029, 0.41493, 0.46453, 0.57357, 0.86212", \
+                        "0.51791, 0.52273, 0.53425, 0.55898, 0.60860, 0.71757, 1.0061", \
+                        "0.76126, 0.76607, 0.77760, 0.80229, 0.85200, 0.96121, 1.2501");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.017676, 0.022171, 0.035473, 0.075180, 0.19372, 0.54263, 1.5595", \
-                        "0.017685, 0.022169, 0.035479, 0.075184, 0.19372, 0.54263, 1.5591", \
-                        "0.017664, 0.022160, 0.035511, 0.075207, 0.19377, 0.54251, 1.5590", \
-                        "0.019663, 0.023803, 0.036203, 0.075222, 0.19351, 0.54273, 1.5591", \
-                        "0.027033, 0.031561, 0.042673, 0.077437, 0.19383, 0.54253, 1.5593", \
-                        "0.036789, 0.042215, 0.054289, 0.084102, 0.19443, 0.54293, 1.5596", \
-                        "0.047480, 0.053105, 0.066517, 0.093899, 0.19635, 0.54288, 1.5594");
+                    values ("0.021953, 0.027069, 0.041974, 0.085624, 0.21677, 0.60348, 1.7303", \
+                        "0.021971, 0.027105, 0.042003, 0.085565, 0.21677, 0.60348, 1.7304", \
+                        "0.021994, 0.027100, 0.042014, 0.085631, 0.21675, 0.60360, 1.7306", \
+                        "0.023109, 0.027977, 0.042433, 0.085609, 0.21659, 0.60362, 1.7305", \
+                        "0.030108, 0.034695, 0.047450, 0.087353, 0.21698, 0.60363, 1.7305", \
+                        "0.039351, 0.044809, 0.057212, 0.092392, 0.21742, 0.60361, 1.7305", \
+                        "0.050678, 0.056106, 0.069784, 0.10133, 0.21906, 0.60399, 1.7309");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025558, 0.028607, 0.035974, 0.052494, 0.090239, 0.19426, 0.51728", \
-                        "0.025570, 0.028599, 0.035952, 0.052496, 0.090248, 0.19425, 0.51729", \
-                        "0.025546, 0.028608, 0.035979, 0.052506, 0.090296, 0.19425, 0.51731", \
-                        "0.025549, 0.028614, 0.035972, 0.052512, 0.090300, 0.19426, 0.51731", \
-                        "0.025548, 0.028614, 0.035967, 0.052523, 0.090255, 0.19425, 0.51726", \
-                        "0.025683, 0.028758, 0.036133, 0.052666, 0.090386, 0.19429, 0.51735", \
-                        "0.025656, 0.028704, 0.036095, 0.052682, 0.090479, 0.19457, 0.51779");
+                    values ("0.029206, 0.032309, 0.040209, 0.058756, 0.10414, 0.23268, 0.62740", \
+                        "0.029192, 0.032308, 0.040176, 0.058748, 0.10415, 0.23268, 0.62740", \
+                        "0.029185, 0.032309, 0.040179, 0.058754, 0.10415, 0.23271, 0.62739", \
+                        "0.029192, 0.032290, 0.040175, 0.058744, 0.10415, 0.23267, 0.62740", \
+                        "0.029162, 0.032267, 0.040153, 0.058744, 0.10415, 0.23271, 0.62739", \
+                        "0.029335, 0.032458, 0.040369, 0.058912, 0.10420, 0.23270, 0.62744", \
+                        "0.029268, 0.032376, 0.040259, 0.058933, 0.10435, 0.23308, 0.62808");
                 }
             }
         }

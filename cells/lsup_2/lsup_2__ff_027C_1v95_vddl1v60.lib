@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048009;
-            rise_capacitance : 0.0048017;
-            fall_capacitance : 0.0048001;
+            capacitance : 0.0048438;
+            rise_capacitance : 0.0048437;
+            fall_capacitance : 0.0048439;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29280;
+            max_capacitance : 0.25830;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.040955, 0.045241, 0.056815, 0.087963, 0.17336, 0.41859, 1.1309", \
-                        "0.046266, 0.050533, 0.062057, 0.093137, 0.17859, 0.42388, 1.1361", \
-                        "0.058996, 0.063188, 0.074512, 0.10534, 0.19084, 0.43633, 1.1487", \
-                        "0.083828, 0.088380, 0.099883, 0.13034, 0.21562, 0.46117, 1.1739", \
-                        "0.12452, 0.13036, 0.14365, 0.17448, 0.25919, 0.50468, 1.2175", \
-                        "0.19696, 0.20416, 0.22081, 0.25408, 0.33763, 0.58221, 1.2950", \
-                        "0.33705, 0.34504, 0.36421, 0.40163, 0.48417, 0.72675, 1.4385");
+                    values ("0.047526, 0.052430, 0.065435, 0.099224, 0.19150, 0.45690, 1.2285", \
+                        "0.052806, 0.057691, 0.070657, 0.10443, 0.19674, 0.46223, 1.2338", \
+                        "0.065474, 0.070276, 0.083063, 0.11668, 0.20912, 0.47476, 1.2464", \
+                        "0.091049, 0.095986, 0.10879, 0.14211, 0.23443, 0.50023, 1.2721", \
+                        "0.13391, 0.13975, 0.15351, 0.18697, 0.27898, 0.54468, 1.3168", \
+                        "0.20848, 0.21551, 0.23192, 0.26659, 0.35747, 0.62285, 1.3947", \
+                        "0.34571, 0.35353, 0.37250, 0.41044, 0.50004, 0.76352, 1.5349");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.20694, 0.21172, 0.22283, 0.24607, 0.29157, 0.38862, 0.64148", \
-                        "0.20945, 0.21422, 0.22531, 0.24852, 0.29402, 0.39109, 0.64400", \
-                        "0.22028, 0.22503, 0.23610, 0.25928, 0.30476, 0.40183, 0.65464", \
-                        "0.25030, 0.25506, 0.26614, 0.28931, 0.33476, 0.43184, 0.68464", \
-                        "0.31085, 0.31558, 0.32665, 0.34982, 0.39528, 0.49234, 0.74528", \
-                        "0.40756, 0.41233, 0.42344, 0.44668, 0.49230, 0.58970, 0.84273", \
-                        "0.56306, 0.56781, 0.57889, 0.60210, 0.64765, 0.74490, 0.99826");
+                    values ("0.21647, 0.22130, 0.23285, 0.25757, 0.30722, 0.41624, 0.70473", \
+                        "0.21899, 0.22381, 0.23534, 0.26004, 0.30970, 0.41873, 0.70730", \
+                        "0.22944, 0.23424, 0.24574, 0.27042, 0.32005, 0.42908, 0.71763", \
+                        "0.25896, 0.26377, 0.27528, 0.29993, 0.34955, 0.45857, 0.74708", \
+                        "0.31727, 0.32206, 0.33356, 0.35820, 0.40780, 0.51680, 0.80535", \
+                        "0.40980, 0.41465, 0.42618, 0.45094, 0.50078, 0.61017, 0.89883", \
+                        "0.55894, 0.56377, 0.57528, 0.59999, 0.64973, 0.75904, 1.0482");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.015426, 0.020084, 0.034037, 0.074495, 0.19353, 0.54240, 1.5593", \
-                        "0.015393, 0.020115, 0.034022, 0.074554, 0.19357, 0.54258, 1.5593", \
-                        "0.015598, 0.020248, 0.034071, 0.074551, 0.19337, 0.54261, 1.5593", \
-                        "0.018829, 0.022915, 0.035510, 0.074788, 0.19360, 0.54259, 1.5591", \
-                        "0.025624, 0.029986, 0.041118, 0.076857, 0.19366, 0.54259, 1.5593", \
-                        "0.035212, 0.040553, 0.052357, 0.082872, 0.19447, 0.54263, 1.5593", \
-                        "0.045807, 0.051451, 0.064623, 0.092264, 0.19605, 0.54274, 1.5598");
+                    values ("0.019938, 0.025253, 0.040650, 0.085001, 0.21667, 0.60325, 1.7302", \
+                        "0.019917, 0.025267, 0.040648, 0.084931, 0.21670, 0.60348, 1.7302", \
+                        "0.020009, 0.025331, 0.040672, 0.085025, 0.21677, 0.60350, 1.7304", \
+                        "0.022470, 0.027401, 0.041821, 0.085162, 0.21650, 0.60344, 1.7303", \
+                        "0.028854, 0.033461, 0.046373, 0.086850, 0.21697, 0.60360, 1.7302", \
+                        "0.037958, 0.043300, 0.055612, 0.091389, 0.21765, 0.60376, 1.7303", \
+                        "0.048471, 0.054264, 0.067641, 0.099702, 0.21843, 0.60384, 1.7307");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025505, 0.028564, 0.035934, 0.052493, 0.090258, 0.19424, 0.51727", \
-                        "0.025507, 0.028550, 0.035915, 0.052458, 0.090248, 0.19423, 0.51733", \
-                        "0.025502, 0.028570, 0.035932, 0.052462, 0.090274, 0.19425, 0.51727", \
-                        "0.025509, 0.028570, 0.035933, 0.052503, 0.090283, 0.19426, 0.51727", \
-                        "0.025531, 0.028558, 0.035929, 0.052485, 0.090256, 0.19424, 0.51732", \
-                        "0.025668, 0.028745, 0.036137, 0.052771, 0.090671, 0.19466, 0.51743", \
-                        "0.025626, 0.028692, 0.036065, 0.052671, 0.090500, 0.19463, 0.51818");
+                    values ("0.029181, 0.032287, 0.040168, 0.058769, 0.10412, 0.23272, 0.62726", \
+                        "0.029173, 0.032287, 0.040163, 0.058742, 0.10415, 0.23273, 0.62744", \
+                        "0.029162, 0.032263, 0.040181, 0.058739, 0.10415, 0.23273, 0.62744", \
+                        "0.029146, 0.032253, 0.040144, 0.058729, 0.10414, 0.23271, 0.62738", \
+                        "0.029103, 0.032221, 0.040111, 0.058701, 0.10413, 0.23269, 0.62740", \
+                        "0.029343, 0.032469, 0.040388, 0.059056, 0.10457, 0.23311, 0.62732", \
+                        "0.029302, 0.032441, 0.040323, 0.058988, 0.10444, 0.23322, 0.62847");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.036079, 0.038032, 0.043671, 0.059733, 0.10520, 0.23608, 0.61635", \
-                        "0.036157, 0.038050, 0.043684, 0.059714, 0.10519, 0.23609, 0.61639", \
-                        "0.036627, 0.038500, 0.043995, 0.059897, 0.10542, 0.23644, 0.61680", \
-                        "0.038976, 0.040770, 0.046094, 0.061769, 0.10720, 0.23834, 0.61881", \
-                        "0.044760, 0.046420, 0.051500, 0.066837, 0.11195, 0.24306, 0.62368", \
-                        "0.057483, 0.058947, 0.063678, 0.078499, 0.12300, 0.25366, 0.63431", \
-                        "0.083706, 0.084950, 0.089309, 0.10357, 0.14719, 0.27691, 0.65702");
+                    values ("0.032695, 0.034623, 0.040237, 0.056192, 0.10146, 0.23222, 0.61245", \
+                        "0.032714, 0.034641, 0.040232, 0.056171, 0.10146, 0.23225, 0.61248", \
+                        "0.033198, 0.035074, 0.040568, 0.056441, 0.10180, 0.23267, 0.61294", \
+                        "0.035397, 0.037185, 0.042519, 0.058210, 0.10357, 0.23456, 0.61492", \
+                        "0.040746, 0.042419, 0.047527, 0.062889, 0.10803, 0.23905, 0.61951", \
+                        "0.052386, 0.053894, 0.058687, 0.073562, 0.11813, 0.24886, 0.62937", \
+                        "0.075913, 0.077223, 0.081681, 0.096006, 0.13974, 0.26965, 0.64984");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.057725, 0.055579, 0.049844, 0.034409, -0.010032, -0.14036, -0.52046", \
-                        "0.056705, 0.054537, 0.048808, 0.033350, -0.011104, -0.14141, -0.52140", \
-                        "0.055771, 0.053610, 0.047869, 0.032410, -0.012049, -0.14237, -0.52243", \
-                        "0.055306, 0.053149, 0.047399, 0.031937, -0.012549, -0.14286, -0.52291", \
-                        "0.056383, 0.054233, 0.048482, 0.032999, -0.011489, -0.14178, -0.52183", \
-                        "0.058931, 0.056769, 0.051021, 0.035508, -0.0090093, -0.13930, -0.51932", \
-                        "0.063870, 0.061753, 0.055955, 0.040467, -0.0040548, -0.13434, -0.51436");
+                    values ("0.053542, 0.051438, 0.045780, 0.030355, -0.014172, -0.14455, -0.52465", \
+                        "0.052655, 0.050544, 0.044886, 0.029457, -0.015073, -0.14545, -0.52554", \
+                        "0.051767, 0.049654, 0.043988, 0.028544, -0.016000, -0.14637, -0.52646", \
+                        "0.051309, 0.049197, 0.043529, 0.028082, -0.016474, -0.14685, -0.52693", \
+                        "0.052195, 0.050085, 0.044420, 0.028969, -0.015586, -0.14594, -0.52603", \
+                        "0.054316, 0.052214, 0.046538, 0.031060, -0.013509, -0.14388, -0.52394", \
+                        "0.058587, 0.056480, 0.050798, 0.035309, -0.0092722, -0.13962, -0.51969");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.040955, 0.045241, 0.056815, 0.087963, 0.17336, 0.41859, 1.1309", \
-                        "0.046266, 0.050533, 0.062057, 0.093137, 0.17859, 0.42388, 1.1361", \
-                        "0.058996, 0.063188, 0.074512, 0.10534, 0.19084, 0.43633, 1.1487", \
-                        "0.083828, 0.088380, 0.099883, 0.13034, 0.21562, 0.46117, 1.1739", \
-                        "0.12452, 0.13036, 0.14365, 0.17448, 0.25919, 0.50468, 1.2175", \
-                        "0.19696, 0.20416, 0.22081, 0.25408, 0.33763, 0.58221, 1.2950", \
-                        "0.33705, 0.34504, 0.36421, 0.40163, 0.48417, 0.72675, 1.4385");
+                    values ("0.047526, 0.052430, 0.065435, 0.099224, 0.19150, 0.45690, 1.2285", \
+                        "0.052806, 0.057691, 0.070657, 0.10443, 0.19674, 0.46223, 1.2338", \
+                        "0.065474, 0.070276, 0.083063, 0.11668, 0.20912, 0.47476, 1.2464", \
+                        "0.091049, 0.095986, 0.10879, 0.14211, 0.23443, 0.50023, 1.2721", \
+                        "0.13391, 0.13975, 0.15351, 0.18697, 0.27898, 0.54468, 1.3168", \
+                        "0.20848, 0.21551, 0.23192, 0.26659, 0.35747, 0.62285, 1.3947", \
+                        "0.34571, 0.35353, 0.37250, 0.41044, 0.50004, 0.76352, 1.5349");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.20694, 0.21172, 0.22283, 0.24607, 0.29157, 0.38862, 0.64148", \
-                        "0.20945, 0.21422, 0.22531, 0.24852, 0.29402, 0.39109, 0.64400", \
-                        "0.22028, 0.22503, 0.23610, 0.25928, 0.30476, 0.40183, 0.65464", \
-                        "0.25030, 0.25506, 0.26614, 0.28931, 0.33476, 0.43184, 0.68464", \
-                        "0.31085, 0.31558, 0.32665, 0.34982, 0.39528, 0.49234, 0.74528", \
-                        "0.40756, 0.41233, 0.42344, 0.44668, 0.49230, 0.58970, 0.84273", \
-                        "0.56306, 0.56781, 0.57889, 0.60210, 0.64765, 0.74490, 0.99826");
+                    values ("0.21647, 0.22130, 0.23285, 0.25757, 0.30722, 0.41624, 0.70473", \
+                        "0.21899, 0.22381, 0.23534, 0.26004, 0.30970, 0.41873, 0.70730", \
+                        "0.22944, 0.23424, 0.24574, 0.27042, 0.32005, 0.42908, 0.71763", \
+                        "0.25896, 0.26377, 0.27528, 0.29993, 0.34955, 0.45857, 0.74708", \
+                        "0.31727, 0.32206, 0.33356, 0.35820, 0.40780, 0.51680, 0.80535", \
+                        "0.40980, 0.41465, 0.42618, 0.45094, 0.50078, 0.61017, 0.89883", \
+                        "0.55894, 0.56377, 0.57528, 0.59999, 0.64973, 0.75904, 1.0482");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.015426, 0.020084, 0.034037, 0.074495, 0.19353, 0.54240, 1.5593", \
-                        "0.015393, 0.020115, 0.034022, 0.074554, 0.19357, 0.54258, 1.5593", \
-                        "0.015598, 0.020248, 0.034071, 0.074551, 0.19337, 0.54261, 1.5593", \
-                        "0.018829, 0.022915, 0.035510, 0.074788, 0.19360, 0.54259, 1.5591", \
-                        "0.025624, 0.029986, 0.041118, 0.076857, 0.19366, 0.54259, 1.5593", \
-                        "0.035212, 0.040553, 0.052357, 0.082872, 0.19447, 0.54263, 1.5593", \
-                        "0.045807, 0.051451, 0.064623, 0.092264, 0.19605, 0.54274, 1.5598");
+                    values ("0.019938, 0.025253, 0.040650, 0.085001, 0.21667, 0.60325, 1.7302", \
+                        "0.019917, 0.025267, 0.040648, 0.084931, 0.21670, 0.60348, 1.7302", \
+                        "0.020009, 0.025331, 0.040672, 0.085025, 0.21677, 0.60350, 1.7304", \
+                        "0.022470, 0.027401, 0.041821, 0.085162, 0.21650, 0.60344, 1.7303", \
+                        "0.028854, 0.033461, 0.046373, 0.086850, 0.21697, 0.60360, 1.7302", \
+                        "0.037958, 0.043300, 0.055612, 0.091389, 0.21765, 0.60376, 1.7303", \
+                        "0.048471, 0.054264, 0.067641, 0.099702, 0.21843, 0.60384, 1.7307");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025505, 0.028564, 0.035934, 0.052493, 0.090258, 0.19424, 0.51727", \
-                        "0.025507, 0.028550, 0.035915, 0.052458, 0.090248, 0.19423, 0.51733", \
-                        "0.025502, 0.028570, 0.035932, 0.052462, 0.090274, 0.19425, 0.51727", \
-                        "0.025509, 0.028570, 0.035933, 0.052503, 0.090283, 0.19426, 0.51727", \
-                        "0.025531, 0.028558, 0.035929, 0.052485, 0.090256, 0.19424, 0.51732", \
-                        "0.025668, 0.028745, 0.036137, 0.052771, 0.090671, 0.19466, 0.51743", \
-                        "0.025626, 0.028692, 0.036065, 0.052671, 0.090500, 0.19463, 0.51818");
+                    values ("0.029181, 0.032287, 0.040168, 0.058769, 0.10412, 0.23272, 0.62726", \
+                        "0.029173, 0.032287, 0.040163, 0.058742, 0.10415, 0.23273, 0.62744", \
+                        "0.029162, 0.032263, 0.040181, 0.058739, 0.10415, 0.23273, 0.62744", \
+                        "0.029146, 0.032253, 0.040144, 0.058729, 0.10414, 0.23271, 0.62738", \
+                        "0.029103, 0.032221, 0.040111, 0.058701, 0.10413, 0.23269, 0.62740", \
+                        "0.029343, 0.032469, 0.040388, 0.059056, 0.10457, 0.23311, 0.62732", \
+                        "0.029302, 0.032441, 0.040323, 0.058988, 0.10444, 0.23322, 0.62847");
                 }
             }
         }

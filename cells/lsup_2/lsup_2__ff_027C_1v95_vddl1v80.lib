@@ -52,13 +52,13 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v80") {
     }
     cell ("gatelabs__lsup_2") {
         area : 47.546;
-        cell_leakage_power : 0.048968;
+        cell_leakage_power : 0.048967;
         leakage_power () {
-            value : 0.055490;
+            value : 0.055489;
             when : "!A";
         }
         leakage_power () {
-            value : 0.042446;
+            value : 0.042445;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048570;
-            rise_capacitance : 0.0048579;
-            fall_capacitance : 0.0048561;
+            capacitance : 0.0048973;
+            rise_capacitance : 0.0048970;
+            fall_capacitance : 0.0048975;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29278;
+            max_capacitance : 0.25822;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.035831, 0.040046, 0.051541, 0.082565, 0.16786, 0.41295, 1.1252", \
-                        "0.040628, 0.044804, 0.056198, 0.087130, 0.17250, 0.41773, 1.1300", \
-                        "0.051312, 0.055398, 0.066556, 0.097251, 0.18271, 0.42814, 1.1406", \
-                        "0.068084, 0.072525, 0.083919, 0.11444, 0.19972, 0.44533, 1.1580", \
-                        "0.090802, 0.096431, 0.10931, 0.14002, 0.22491, 0.47045, 1.1833", \
-                        "0.12133, 0.12840, 0.14468, 0.17752, 0.26129, 0.50628, 1.2189", \
-                        "0.16479, 0.17267, 0.19167, 0.22874, 0.31137, 0.55438, 1.2662");
+                    values ("0.042316, 0.047179, 0.060098, 0.093715, 0.18584, 0.45119, 1.2228", \
+                        "0.047070, 0.051893, 0.064740, 0.098345, 0.19055, 0.45593, 1.2276", \
+                        "0.057726, 0.062442, 0.075078, 0.10858, 0.20098, 0.46660, 1.2383", \
+                        "0.075155, 0.080046, 0.092812, 0.12624, 0.21860, 0.48442, 1.2562", \
+                        "0.099920, 0.10561, 0.11918, 0.15263, 0.24482, 0.51070, 1.2826", \
+                        "0.13346, 0.14037, 0.15656, 0.19100, 0.28211, 0.54763, 1.3197", \
+                        "0.17883, 0.18656, 0.20527, 0.24269, 0.33238, 0.59627, 1.3679");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.19085, 0.19563, 0.20676, 0.23000, 0.27549, 0.37254, 0.62549", \
-                        "0.19241, 0.19716, 0.20826, 0.23146, 0.27694, 0.37400, 0.62685", \
-                        "0.20197, 0.20671, 0.21778, 0.24095, 0.28640, 0.38346, 0.63635", \
-                        "0.22748, 0.23222, 0.24330, 0.26646, 0.31192, 0.40897, 0.66183", \
-                        "0.27095, 0.27570, 0.28678, 0.30992, 0.35536, 0.45243, 0.70542", \
-                        "0.33868, 0.34344, 0.35456, 0.37781, 0.42348, 0.52098, 0.77417", \
-                        "0.46032, 0.46510, 0.47626, 0.49956, 0.54532, 0.64284, 0.89645");
+                    values ("0.20166, 0.20650, 0.21806, 0.24279, 0.29245, 0.40147, 0.68997", \
+                        "0.20316, 0.20795, 0.21948, 0.24419, 0.29385, 0.40288, 0.69136", \
+                        "0.21222, 0.21702, 0.22851, 0.25318, 0.30280, 0.41182, 0.70042", \
+                        "0.23694, 0.24174, 0.25324, 0.27789, 0.32749, 0.43651, 0.72503", \
+                        "0.27879, 0.28360, 0.29506, 0.31970, 0.36926, 0.47828, 0.76684", \
+                        "0.34426, 0.34906, 0.36062, 0.38540, 0.43526, 0.54490, 0.83363", \
+                        "0.46384, 0.46867, 0.48026, 0.50513, 0.55515, 0.66479, 0.95419");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.014499, 0.019290, 0.033478, 0.074249, 0.19351, 0.54230, 1.5593", \
-                        "0.014510, 0.019336, 0.033501, 0.074286, 0.19349, 0.54245, 1.5593", \
-                        "0.015015, 0.019664, 0.033598, 0.074208, 0.19346, 0.54218, 1.5592", \
-                        "0.018030, 0.022233, 0.035105, 0.074656, 0.19345, 0.54228, 1.5588", \
-                        "0.024294, 0.028564, 0.039951, 0.076406, 0.19362, 0.54265, 1.5594", \
-                        "0.033667, 0.038977, 0.050684, 0.081787, 0.19432, 0.54295, 1.5595", \
-                        "0.045211, 0.050703, 0.063786, 0.091435, 0.19573, 0.54277, 1.5599");
+                    values ("0.019142, 0.024556, 0.040055, 0.084739, 0.21635, 0.60338, 1.7304", \
+                        "0.019136, 0.024567, 0.040079, 0.084741, 0.21641, 0.60317, 1.7304", \
+                        "0.019447, 0.024776, 0.040192, 0.084756, 0.21666, 0.60350, 1.7305", \
+                        "0.021854, 0.026852, 0.041581, 0.085096, 0.21664, 0.60336, 1.7303", \
+                        "0.027756, 0.032314, 0.045477, 0.086684, 0.21701, 0.60337, 1.7303", \
+                        "0.037155, 0.042313, 0.054551, 0.090646, 0.21760, 0.60407, 1.7306", \
+                        "0.047677, 0.053230, 0.066504, 0.098653, 0.21830, 0.60443, 1.7311");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025489, 0.028547, 0.035909, 0.052468, 0.090247, 0.19424, 0.51736", \
-                        "0.025481, 0.028548, 0.035917, 0.052470, 0.090254, 0.19424, 0.51726", \
-                        "0.025504, 0.028533, 0.035913, 0.052467, 0.090264, 0.19424, 0.51728", \
-                        "0.025485, 0.028537, 0.035911, 0.052451, 0.090226, 0.19425, 0.51725", \
-                        "0.025497, 0.028527, 0.035927, 0.052462, 0.090288, 0.19424, 0.51736", \
-                        "0.025689, 0.028750, 0.036151, 0.052788, 0.090696, 0.19500, 0.51755", \
-                        "0.025834, 0.028908, 0.036326, 0.052958, 0.090875, 0.19502, 0.51850");
+                    values ("0.029175, 0.032285, 0.040177, 0.058740, 0.10415, 0.23272, 0.62738", \
+                        "0.029179, 0.032292, 0.040162, 0.058751, 0.10415, 0.23270, 0.62739", \
+                        "0.029149, 0.032287, 0.040163, 0.058734, 0.10413, 0.23274, 0.62744", \
+                        "0.029129, 0.032260, 0.040120, 0.058752, 0.10414, 0.23272, 0.62738", \
+                        "0.029038, 0.032166, 0.040039, 0.058656, 0.10408, 0.23270, 0.62742", \
+                        "0.029408, 0.032524, 0.040418, 0.059120, 0.10473, 0.23348, 0.62749", \
+                        "0.029647, 0.032787, 0.040726, 0.059416, 0.10497, 0.23365, 0.62892");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.035318, 0.037314, 0.043030, 0.059119, 0.10451, 0.23533, 0.61558", \
-                        "0.035360, 0.037331, 0.042987, 0.059026, 0.10446, 0.23534, 0.61562", \
-                        "0.035833, 0.037734, 0.043254, 0.059184, 0.10470, 0.23570, 0.61605", \
-                        "0.037964, 0.039776, 0.045124, 0.060843, 0.10629, 0.23743, 0.61790", \
-                        "0.043372, 0.045069, 0.050169, 0.065561, 0.11075, 0.24189, 0.62249", \
-                        "0.055606, 0.057112, 0.061909, 0.076807, 0.12144, 0.25221, 0.63290", \
-                        "0.081900, 0.083172, 0.087574, 0.10188, 0.14562, 0.27555, 0.65582");
+                    values ("0.031918, 0.033893, 0.039565, 0.055508, 0.10071, 0.23144, 0.61165", \
+                        "0.031936, 0.033891, 0.039520, 0.055460, 0.10071, 0.23146, 0.61169", \
+                        "0.032438, 0.034330, 0.039844, 0.055733, 0.10108, 0.23193, 0.61220", \
+                        "0.034436, 0.036251, 0.041608, 0.057332, 0.10270, 0.23368, 0.61402", \
+                        "0.039482, 0.041177, 0.046319, 0.061739, 0.10693, 0.23796, 0.61840", \
+                        "0.050916, 0.052447, 0.057278, 0.072219, 0.11691, 0.24770, 0.62824", \
+                        "0.075378, 0.076710, 0.081188, 0.095548, 0.13937, 0.26936, 0.64968");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.060565, 0.058414, 0.052694, 0.037263, -0.0071752, -0.13749, -0.51767", \
-                        "0.059289, 0.057135, 0.051393, 0.035951, -0.0085122, -0.13884, -0.51894", \
-                        "0.058298, 0.056154, 0.050396, 0.034944, -0.0095356, -0.13984, -0.51990", \
-                        "0.058324, 0.056158, 0.050417, 0.034953, -0.0095354, -0.13984, -0.51990", \
-                        "0.059617, 0.057457, 0.051706, 0.036224, -0.0082741, -0.13857, -0.51860", \
-                        "0.062655, 0.060491, 0.054728, 0.039225, -0.0052928, -0.13560, -0.51559", \
-                        "0.070191, 0.068024, 0.062222, 0.046701, 0.0021584, -0.12813, -0.50814");
+                    values ("0.056473, 0.054369, 0.048719, 0.033302, -0.011227, -0.14161, -0.52171", \
+                        "0.055349, 0.053245, 0.047589, 0.032163, -0.012378, -0.14275, -0.52284", \
+                        "0.054371, 0.052256, 0.046590, 0.031153, -0.013404, -0.14378, -0.52386", \
+                        "0.054336, 0.052226, 0.046556, 0.031110, -0.013455, -0.14383, -0.52391", \
+                        "0.055379, 0.053276, 0.047612, 0.032160, -0.012410, -0.14275, -0.52283", \
+                        "0.058095, 0.055980, 0.050303, 0.034820, -0.0097741, -0.14013, -0.52016", \
+                        "0.065169, 0.063056, 0.057365, 0.041868, -0.0027242, -0.13307, -0.51312");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_027C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.035831, 0.040046, 0.051541, 0.082565, 0.16786, 0.41295, 1.1252", \
-                        "0.040628, 0.044804, 0.056198, 0.087130, 0.17250, 0.41773, 1.1300", \
-                        "0.051312, 0.055398, 0.066556, 0.097251, 0.18271, 0.42814, 1.1406", \
-                        "0.068084, 0.072525, 0.083919, 0.11444, 0.19972, 0.44533, 1.1580", \
-                        "0.090802, 0.096431, 0.10931, 0.14002, 0.22491, 0.47045, 1.1833", \
-                        "0.12133, 0.12840, 0.14468, 0.17752, 0.26129, 0.50628, 1.2189", \
-                        "0.16479, 0.17267, 0.19167, 0.22874, 0.31137, 0.55438, 1.2662");
+                    values ("0.042316, 0.047179, 0.060098, 0.093715, 0.18584, 0.45119, 1.2228", \
+                        "0.047070, 0.051893, 0.064740, 0.098345, 0.19055, 0.45593, 1.2276", \
+                        "0.057726, 0.062442, 0.075078, 0.10858, 0.20098, 0.46660, 1.2383", \
+                        "0.075155, 0.080046, 0.092812, 0.12624, 0.21860, 0.48442, 1.2562", \
+                        "0.099920, 0.10561, 0.11918, 0.15263, 0.24482, 0.51070, 1.2826", \
+                        "0.13346, 0.14037, 0.15656, 0.19100, 0.28211, 0.54763, 1.3197", \
+                        "0.17883, 0.18656, 0.20527, 0.24269, 0.33238, 0.59627, 1.3679");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.19085, 0.19563, 0.20676, 0.23000, 0.27549, 0.37254, 0.62549", \
-                        "0.19241, 0.19716, 0.20826, 0.23146, 0.27694, 0.37400, 0.62685", \
-                        "0.20197, 0.20671, 0.21778, 0.24095, 0.28640, 0.38346, 0.63635", \
-                        "0.22748, 0.23222, 0.24330, 0.26646, 0.31192, 0.40897, 0.66183", \
-                        "0.27095, 0.27570, 0.28678, 0.30992, 0.35536, 0.45243, 0.70542", \
-                        "0.33868, 0.34344, 0.35456, 0.37781, 0.42348, 0.52098, 0.77417", \
-                        "0.46032, 0.46510, 0.47626, 0.49956, 0.54532, 0.64284, 0.89645");
+                    values ("0.20166, 0.20650, 0.21806, 0.24279, 0.29245, 0.40147, 0.68997", \
+                        "0.20316, 0.20795, 0.21948, 0.24419, 0.29385, 0.40288, 0.69136", \
+                        "0.21222, 0.21702, 0.22851, 0.25318, 0.30280, 0.41182, 0.70042", \
+                        "0.23694, 0.24174, 0.25324, 0.27789, 0.32749, 0.43651, 0.72503", \
+                        "0.27879, 0.28360, 0.29506, 0.31970, 0.36926, 0.47828, 0.76684", \
+                        "0.34426, 0.34906, 0.36062, 0.38540, 0.43526, 0.54490, 0.83363", \
+                        "0.46384, 0.46867, 0.48026, 0.50513, 0.55515, 0.66479, 0.95419");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.014499, 0.019290, 0.033478, 0.074249, 0.19351, 0.54230, 1.5593", \
-                        "0.014510, 0.019336, 0.033501, 0.074286, 0.19349, 0.54245, 1.5593", \
-                        "0.015015, 0.019664, 0.033598, 0.074208, 0.19346, 0.54218, 1.5592", \
-                        "0.018030, 0.022233, 0.035105, 0.074656, 0.19345, 0.54228, 1.5588", \
-                        "0.024294, 0.028564, 0.039951, 0.076406, 0.19362, 0.54265, 1.5594", \
-                        "0.033667, 0.038977, 0.050684, 0.081787, 0.19432, 0.54295, 1.5595", \
-                        "0.045211, 0.050703, 0.063786, 0.091435, 0.19573, 0.54277, 1.5599");
+                    values ("0.019142, 0.024556, 0.040055, 0.084739, 0.21635, 0.60338, 1.7304", \
+                        "0.019136, 0.024567, 0.040079, 0.084741, 0.21641, 0.60317, 1.7304", \
+                        "0.019447, 0.024776, 0.040192, 0.084756, 0.21666, 0.60350, 1.7305", \
+                        "0.021854, 0.026852, 0.041581, 0.085096, 0.21664, 0.60336, 1.7303", \
+                        "0.027756, 0.032314, 0.045477, 0.086684, 0.21701, 0.60337, 1.7303", \
+                        "0.037155, 0.042313, 0.054551, 0.090646, 0.21760, 0.60407, 1.7306", \
+                        "0.047677, 0.053230, 0.066504, 0.098653, 0.21830, 0.60443, 1.7311");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025489, 0.028547, 0.035909, 0.052468, 0.090247, 0.19424, 0.51736", \
-                        "0.025481, 0.028548, 0.035917, 0.052470, 0.090254, 0.19424, 0.51726", \
-                        "0.025504, 0.028533, 0.035913, 0.052467, 0.090264, 0.19424, 0.51728", \
-                        "0.025485, 0.028537, 0.035911, 0.052451, 0.090226, 0.19425, 0.51725", \
-                        "0.025497, 0.028527, 0.035927, 0.052462, 0.090288, 0.19424, 0.51736", \
-                        "0.025689, 0.028750, 0.036151, 0.052788, 0.090696, 0.19500, 0.51755", \
-                        "0.025834, 0.028908, 0.036326, 0.052958, 0.090875, 0.19502, 0.51850");
+                    values ("0.029175, 0.032285, 0.040177, 0.058740, 0.10415, 0.23272, 0.62738", \
+                        "0.029179, 0.032292, 0.040162, 0.058751, 0.10415, 0.23270, 0.62739", \
+                        "0.029149, 0.032287, 0.040163, 0.058734, 0.10413, 0.23274, 0.62744", \
+                        "0.029129, 0.032260, 0.040120, 0.058752, 0.10414, 0.23272, 0.62738", \
+                        "0.029038, 0.032166, 0.040039, 0.058656, 0.10408, 0.23270, 0.62742", \
+                        "0.029408, 0.032524, 0.040418, 0.059120, 0.10473, 0.23348, 0.62749", \
+                        "0.029647, 0.032787, 0.040726, 0.059416, 0.10497, 0.23365, 0.62892");
                 }
             }
         }

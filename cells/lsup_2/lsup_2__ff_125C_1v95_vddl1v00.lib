@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047658;
-            rise_capacitance : 0.0047659;
-            fall_capacitance : 0.0047656;
+            capacitance : 0.0048108;
+            rise_capacitance : 0.0048108;
+            fall_capacitance : 0.0048107;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29275;
+            max_capacitance : 0.25971;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.15022, 0.15766, 0.17609, 0.21643, 0.30242, 0.54891, 1.2710", \
-                        "0.15726, 0.16473, 0.18314, 0.22352, 0.30950, 0.55599, 1.2780", \
-                        "0.17426, 0.18173, 0.20014, 0.24052, 0.32644, 0.57296, 1.2950", \
-                        "0.21577, 0.22326, 0.24165, 0.28197, 0.36782, 0.61424, 1.3364", \
-                        "0.31941, 0.32686, 0.34516, 0.38520, 0.47083, 0.71691, 1.4390", \
-                        "0.57557, 0.58274, 0.60040, 0.63902, 0.72339, 0.96810, 1.6892", \
-                        "1.1513, 1.1585, 1.1761, 1.2143, 1.2971, 1.5387, 2.2567");
+                    values ("0.16106, 0.16823, 0.18636, 0.22654, 0.31803, 0.58310, 1.3586", \
+                        "0.16834, 0.17554, 0.19363, 0.23381, 0.32535, 0.59039, 1.3658", \
+                        "0.18546, 0.19264, 0.21076, 0.25092, 0.34242, 0.60750, 1.3829", \
+                        "0.22661, 0.23380, 0.25187, 0.29199, 0.38340, 0.64847, 1.4240", \
+                        "0.32797, 0.33510, 0.35315, 0.39309, 0.48430, 0.74923, 1.5247", \
+                        "0.57837, 0.58530, 0.60276, 0.64149, 0.73155, 0.99512, 1.7700", \
+                        "1.1431, 1.1501, 1.1676, 1.2061, 1.2943, 1.5542, 2.3261");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.46070, 0.46542, 0.47665, 0.50072, 0.55019, 0.65921, 0.94750", \
-                        "0.46521, 0.46997, 0.48124, 0.50530, 0.55478, 0.66382, 0.95222", \
-                        "0.47716, 0.48190, 0.49316, 0.51722, 0.56676, 0.67578, 0.96419", \
-                        "0.50857, 0.51332, 0.52452, 0.54858, 0.59804, 0.70705, 0.99548", \
-                        "0.58780, 0.59254, 0.60374, 0.62780, 0.67727, 0.78620, 1.0745", \
-                        "0.77634, 0.78112, 0.79232, 0.81641, 0.86596, 0.97490, 1.2631", \
-                        "1.1324, 1.1371, 1.1484, 1.1725, 1.2222, 1.3313, 1.6195");
+                    values ("0.44798, 0.45278, 0.46440, 0.48986, 0.54350, 0.66448, 0.98814", \
+                        "0.45256, 0.45738, 0.46899, 0.49449, 0.54814, 0.66909, 0.99289", \
+                        "0.46465, 0.46944, 0.48099, 0.50650, 0.56017, 0.68111, 1.0049", \
+                        "0.49603, 0.50083, 0.51239, 0.53790, 0.59154, 0.71249, 1.0363", \
+                        "0.57482, 0.57963, 0.59121, 0.61670, 0.67032, 0.79115, 1.1148", \
+                        "0.76099, 0.76577, 0.77738, 0.80285, 0.85655, 0.97745, 1.3010", \
+                        "1.0996, 1.1045, 1.1161, 1.1416, 1.1954, 1.3165, 1.6401");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.047327, 0.052817, 0.067699, 0.099291, 0.19934, 0.54350, 1.5597", \
-                        "0.047386, 0.052818, 0.067707, 0.099327, 0.19934, 0.54353, 1.5600", \
-                        "0.047402, 0.052812, 0.067706, 0.099321, 0.19928, 0.54354, 1.5599", \
-                        "0.047245, 0.052674, 0.067609, 0.099232, 0.19922, 0.54365, 1.5595", \
-                        "0.046559, 0.051957, 0.066855, 0.098681, 0.19924, 0.54369, 1.5598", \
-                        "0.043313, 0.049032, 0.064091, 0.096544, 0.19879, 0.54380, 1.5598", \
-                        "0.048168, 0.053380, 0.067255, 0.098733, 0.19971, 0.54385, 1.5596");
+                    values ("0.049673, 0.055246, 0.070282, 0.10496, 0.21997, 0.60090, 1.7210", \
+                        "0.049643, 0.055222, 0.070208, 0.10494, 0.22000, 0.60090, 1.7207", \
+                        "0.049621, 0.055209, 0.070196, 0.10496, 0.22001, 0.60100, 1.7207", \
+                        "0.049546, 0.055045, 0.070110, 0.10493, 0.21988, 0.60104, 1.7210", \
+                        "0.048808, 0.054497, 0.069557, 0.10454, 0.21957, 0.60076, 1.7209", \
+                        "0.046240, 0.051888, 0.067292, 0.10311, 0.21968, 0.60118, 1.7211", \
+                        "0.051853, 0.057083, 0.071431, 0.10612, 0.22102, 0.60081, 1.7213");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.028461, 0.031602, 0.039285, 0.057310, 0.10087, 0.22273, 0.60121", \
-                        "0.028469, 0.031585, 0.039288, 0.057327, 0.10088, 0.22273, 0.60114", \
-                        "0.028462, 0.031608, 0.039318, 0.057316, 0.10089, 0.22267, 0.60116", \
-                        "0.028478, 0.031608, 0.039321, 0.057325, 0.10088, 0.22273, 0.60115", \
-                        "0.028474, 0.031610, 0.039301, 0.057340, 0.10091, 0.22273, 0.60114", \
-                        "0.028484, 0.031619, 0.039311, 0.057343, 0.10089, 0.22273, 0.60105", \
-                        "0.028691, 0.031811, 0.039557, 0.057563, 0.10112, 0.22284, 0.60124");
+                    values ("0.031999, 0.035213, 0.043473, 0.063793, 0.11571, 0.26356, 0.71752", \
+                        "0.031994, 0.035248, 0.043477, 0.063795, 0.11569, 0.26356, 0.71753", \
+                        "0.031996, 0.035215, 0.043477, 0.063805, 0.11571, 0.26356, 0.71749", \
+                        "0.031995, 0.035240, 0.043511, 0.063797, 0.11571, 0.26360, 0.71737", \
+                        "0.031964, 0.035240, 0.043504, 0.063796, 0.11572, 0.26356, 0.71752", \
+                        "0.031946, 0.035240, 0.043477, 0.063808, 0.11572, 0.26356, 0.71753", \
+                        "0.032137, 0.035363, 0.043669, 0.063964, 0.11580, 0.26371, 0.71750");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.057918, 0.058888, 0.062760, 0.076541, 0.12011, 0.25011, 0.63013", \
-                        "0.057855, 0.058835, 0.062694, 0.076491, 0.12003, 0.25008, 0.63013", \
-                        "0.057939, 0.058898, 0.062773, 0.076559, 0.12011, 0.25015, 0.63019", \
-                        "0.058728, 0.059698, 0.063569, 0.077366, 0.12088, 0.25086, 0.63095", \
-                        "0.062731, 0.063725, 0.067646, 0.081450, 0.12487, 0.25468, 0.63475", \
-                        "0.077668, 0.078727, 0.082737, 0.096480, 0.13936, 0.26830, 0.64789", \
-                        "0.11275, 0.11378, 0.11766, 0.13104, 0.17302, 0.30026, 0.67817");
+                    values ("0.052940, 0.054023, 0.058056, 0.071974, 0.11563, 0.24567, 0.62566", \
+                        "0.052891, 0.053965, 0.057997, 0.071918, 0.11558, 0.24562, 0.62561", \
+                        "0.052962, 0.054038, 0.058068, 0.071990, 0.11565, 0.24569, 0.62568", \
+                        "0.053687, 0.054754, 0.058791, 0.072702, 0.11633, 0.24637, 0.62637", \
+                        "0.057059, 0.058157, 0.062229, 0.076147, 0.11967, 0.24962, 0.62965", \
+                        "0.070148, 0.071298, 0.075409, 0.089202, 0.13220, 0.26140, 0.64109", \
+                        "0.10210, 0.10317, 0.10712, 0.12047, 0.16237, 0.28968, 0.66790");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.071582, 0.069193, 0.062835, 0.046243, 0.00093339, -0.12965, -0.50980", \
-                        "0.071269, 0.068893, 0.062535, 0.045929, 0.00064156, -0.12993, -0.51012", \
-                        "0.070768, 0.068387, 0.062029, 0.045414, 0.00013052, -0.13046, -0.51059", \
-                        "0.070120, 0.067742, 0.061376, 0.044779, -0.00054192, -0.13113, -0.51124", \
-                        "0.069492, 0.067132, 0.060745, 0.044148, -0.0011805, -0.13174, -0.51187", \
-                        "0.070954, 0.068577, 0.062200, 0.045607, 0.00028574, -0.13026, -0.51038", \
-                        "0.078960, 0.076553, 0.070182, 0.053535, 0.0081733, -0.12232, -0.50239");
+                    values ("0.064636, 0.062309, 0.056069, 0.039610, -0.0056785, -0.13629, -0.51650", \
+                        "0.064358, 0.062038, 0.055797, 0.039340, -0.0059476, -0.13657, -0.51676", \
+                        "0.063912, 0.061589, 0.055345, 0.038889, -0.0064025, -0.13702, -0.51721", \
+                        "0.063340, 0.061010, 0.054762, 0.038306, -0.0069887, -0.13761, -0.51780", \
+                        "0.062756, 0.060434, 0.054187, 0.037721, -0.0075542, -0.13818, -0.51836", \
+                        "0.064398, 0.062073, 0.055825, 0.039372, -0.0058901, -0.13650, -0.51667", \
+                        "0.071361, 0.069041, 0.062778, 0.046284, 0.0010219, -0.12958, -0.50972");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.15022, 0.15766, 0.17609, 0.21643, 0.30242, 0.54891, 1.2710", \
-                        "0.15726, 0.16473, 0.18314, 0.22352, 0.30950, 0.55599, 1.2780", \
-                        "0.17426, 0.18173, 0.20014, 0.24052, 0.32644, 0.57296, 1.2950", \
-                        "0.21577, 0.22326, 0.24165, 0.28197, 0.36782, 0.61424, 1.3364", \
-                        "0.31941, 0.32686, 0.34516, 0.38520, 0.47083, 0.71691, 1.4390", \
-                        "0.57557, 0.58274, 0.60040, 0.63902, 0.72339, 0.96810, 1.6892", \
-                        "1.1513, 1.1585, 1.1761, 1.2143, 1.2971, 1.5387, 2.2567");
+                    values ("0.16106, 0.16823, 0.18636, 0.22654, 0.31803, 0.58310, 1.3586", \
+                        "0.16834, 0.17554, 0.19363, 0.23381, 0.32535, 0.59039, 1.3658", \
+                        "0.18546, 0.19264, 0.21076, 0.25092, 0.34242, 0.60750, 1.3829", \
+                        "0.22661, 0.23380, 0.25187, 0.29199, 0.38340, 0.64847, 1.4240", \
+                        "0.32797, 0.33510, 0.35315, 0.39309, 0.48430, 0.74923, 1.5247", \
+                        "0.57837, 0.58530, 0.60276, 0.64149, 0.73155, 0.99512, 1.7700", \
+                        "1.1431, 1.1501, 1.1676, 1.2061, 1.2943, 1.5542, 2.3261");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.46070, 0.46542, 0.47665, 0.50072, 0.55019, 0.65921, 0.94750", \
-                        "0.46521, 0.46997, 0.48124, 0.50530, 0.55478, 0.66382, 0.95222", \
-                        "0.47716, 0.48190, 0.49316, 0.51722, 0.56676, 0.67578, 0.96419", \
-                        "0.50857, 0.51332, 0.52452, 0.54858, 0.59804, 0.70705, 0.99548", \
-                        "0.58780, 0.59254, 0.60374, 0.62780, 0.67727, 0.78620, 1.0745", \
-                        "0.77634, 0.78112, 0.79232, 0.81641, 0.86596, 0.97490, 1.2631", \
-                        "1.1324, 1.1371, 1.1484, 1.1725, 1.2222, 1.3313, 1.6195");
+                    values ("0.44798, 0.45278, 0.46440, 0.48986, 0.54350, 0.66448, 0.98814", \
+                        "0.45256, 0.45738, 0.46899, 0.49449, 0.54814, 0.66909, 0.99289", \
+                        "0.46465, 0.46944, 0.48099, 0.50650, 0.56017, 0.68111, 1.0049", \
+                        "0.49603, 0.50083, 0.51239, 0.53790, 0.59154, 0.71249, 1.0363", \
+                        "0.57482, 0.57963, 0.59121, 0.61670, 0.67032, 0.79115, 1.1148", \
+                        "0.76099, 0.76577, 0.77738, 0.80285, 0.85655, 0.97745, 1.3010", \
+                        "1.0996, 1.1045, 1.1161, 1.1416, 1.1954, 1.3165, 1.6401");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.047327, 0.052817, 0.067699, 0.099291, 0.19934, 0.54350, 1.5597", \
-                        "0.047386, 0.052818, 0.067707, 0.099327, 0.19934, 0.54353, 1.5600", \
-                        "0.047402, 0.052812, 0.067706, 0.099321, 0.19928, 0.54354, 1.5599", \
-                        "0.047245, 0.052674, 0.067609, 0.099232, 0.19922, 0.54365, 1.5595", \
-                        "0.046559, 0.051957, 0.066855, 0.098681, 0.19924, 0.54369, 1.5598", \
-                        "0.043313, 0.049032, 0.064091, 0.096544, 0.19879, 0.54380, 1.5598", \
-                        "0.048168, 0.053380, 0.067255, 0.098733, 0.19971, 0.54385, 1.5596");
+                    values ("0.049673, 0.055246, 0.070282, 0.10496, 0.21997, 0.60090, 1.7210", \
+                        "0.049643, 0.055222, 0.070208, 0.10494, 0.22000, 0.60090, 1.7207", \
+                        "0.049621, 0.055209, 0.070196, 0.10496, 0.22001, 0.60100, 1.7207", \
+                        "0.049546, 0.055045, 0.070110, 0.10493, 0.21988, 0.60104, 1.7210", \
+                        "0.048808, 0.054497, 0.069557, 0.10454, 0.21957, 0.60076, 1.7209", \
+                        "0.046240, 0.051888, 0.067292, 0.10311, 0.21968, 0.60118, 1.7211", \
+                        "0.051853, 0.057083, 0.071431, 0.10612, 0.22102, 0.60081, 1.7213");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.028461, 0.031602, 0.039285, 0.057310, 0.10087, 0.22273, 0.60121", \
-                        "0.028469, 0.031585, 0.039288, 0.057327, 0.10088, 0.22273, 0.60114", \
-                        "0.028462, 0.031608, 0.039318, 0.057316, 0.10089, 0.22267, 0.60116", \
-                        "0.028478, 0.031608, 0.039321, 0.057325, 0.10088, 0.22273, 0.60115", \
-                        "0.028474, 0.031610, 0.039301, 0.057340, 0.10091, 0.22273, 0.60114", \
-                        "0.028484, 0.031619, 0.039311, 0.057343, 0.10089, 0.22273, 0.60105", \
-                        "0.028691, 0.031811, 0.039557, 0.057563, 0.10112, 0.22284, 0.60124");
+                    values ("0.031999, 0.035213, 0.043473, 0.063793, 0.11571, 0.26356, 0.71752", \
+                        "0.031994, 0.035248, 0.043477, 0.063795, 0.11569, 0.26356, 0.71753", \
+                        "0.031996, 0.035215, 0.043477, 0.063805, 0.11571, 0.26356, 0.71749", \
+                        "0.031995, 0.035240, 0.043511, 0.063797, 0.11571, 0.26360, 0.71737", \
+                        "0.031964, 0.035240, 0.043504, 0.063796, 0.11572, 0.26356, 0.71752", \
+                        "0.031946, 0.035240, 0.043477, 0.063808, 0.11572, 0.26356, 0.71753", \
+                        "0.032137, 0.035363, 0.043669, 0.063964, 0.11580, 0.26371, 0.71750");
                 }
             }
         }

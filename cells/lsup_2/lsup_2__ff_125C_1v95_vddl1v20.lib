@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048283;
-            rise_capacitance : 0.0048280;
-            fall_capacitance : 0.0048286;
+            capacitance : 0.0048700;
+            rise_capacitance : 0.0048699;
+            fall_capacitance : 0.0048701;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29275;
+            max_capacitance : 0.25976;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.072283, 0.078172, 0.092593, 0.12599, 0.21276, 0.46161, 1.1846", \
-                        "0.078591, 0.084473, 0.098885, 0.13228, 0.21904, 0.46787, 1.1909", \
-                        "0.093801, 0.099700, 0.11410, 0.14743, 0.23412, 0.48302, 1.2061", \
-                        "0.13161, 0.13745, 0.15170, 0.18465, 0.27101, 0.51991, 1.2430", \
-                        "0.22090, 0.22694, 0.24155, 0.27381, 0.35877, 0.60686, 1.3299", \
-                        "0.40427, 0.41092, 0.42731, 0.46221, 0.54535, 0.79098, 1.5128", \
-                        "0.77715, 0.78429, 0.80171, 0.83933, 0.92204, 1.1643, 1.8831");
+                    values ("0.080583, 0.086559, 0.10147, 0.13684, 0.22971, 0.49669, 1.2730", \
+                        "0.086927, 0.092923, 0.10784, 0.14320, 0.23611, 0.50306, 1.2794", \
+                        "0.10208, 0.10809, 0.12297, 0.15830, 0.25118, 0.51826, 1.2945", \
+                        "0.13935, 0.14530, 0.16003, 0.19503, 0.28770, 0.55484, 1.3312", \
+                        "0.22844, 0.23442, 0.24903, 0.28309, 0.37448, 0.64104, 1.4172", \
+                        "0.40951, 0.41603, 0.43237, 0.46800, 0.55751, 0.82189, 1.5972", \
+                        "0.77336, 0.78034, 0.79764, 0.83561, 0.92396, 1.1850, 1.9576");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.28514, 0.28986, 0.30110, 0.32516, 0.37460, 0.48345, 0.77184", \
-                        "0.28863, 0.29334, 0.30457, 0.32863, 0.37807, 0.48692, 0.77527", \
-                        "0.29926, 0.30398, 0.31518, 0.33925, 0.38864, 0.49748, 0.78585", \
-                        "0.32856, 0.33329, 0.34450, 0.36853, 0.41793, 0.52670, 0.81508", \
-                        "0.40096, 0.40571, 0.41690, 0.44093, 0.49033, 0.59915, 0.88742", \
-                        "0.53253, 0.53731, 0.54854, 0.57257, 0.62195, 0.73073, 1.0191", \
-                        "0.72317, 0.72792, 0.73913, 0.76324, 0.81266, 0.92170, 1.2104");
+                    values ("0.28763, 0.29243, 0.30403, 0.32954, 0.38316, 0.50398, 0.82770", \
+                        "0.29117, 0.29596, 0.30757, 0.33310, 0.38672, 0.50753, 0.83123", \
+                        "0.30180, 0.30656, 0.31817, 0.34368, 0.39730, 0.51808, 0.84173", \
+                        "0.33086, 0.33563, 0.34724, 0.37272, 0.42632, 0.54711, 0.87086", \
+                        "0.40210, 0.40688, 0.41846, 0.44394, 0.49751, 0.61828, 0.94206", \
+                        "0.52607, 0.53085, 0.54249, 0.56802, 0.62160, 0.74231, 1.0661", \
+                        "0.70358, 0.70842, 0.72000, 0.74554, 0.79922, 0.92024, 1.2443");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025402, 0.030761, 0.044024, 0.079920, 0.19491, 0.54316, 1.5594", \
-                        "0.025417, 0.030775, 0.044026, 0.079953, 0.19487, 0.54295, 1.5595", \
-                        "0.025381, 0.030776, 0.043994, 0.079970, 0.19481, 0.54321, 1.5593", \
-                        "0.025362, 0.030742, 0.043980, 0.079895, 0.19491, 0.54295, 1.5596", \
-                        "0.029727, 0.034945, 0.047297, 0.081099, 0.19494, 0.54318, 1.5597", \
-                        "0.038780, 0.044113, 0.057549, 0.088722, 0.19603, 0.54334, 1.5594", \
-                        "0.046746, 0.052044, 0.066079, 0.097037, 0.19897, 0.54364, 1.5600");
+                    values ("0.029611, 0.035131, 0.049360, 0.089351, 0.21650, 0.60032, 1.7207", \
+                        "0.029616, 0.035157, 0.049369, 0.089323, 0.21687, 0.60037, 1.7208", \
+                        "0.029635, 0.035144, 0.049368, 0.089357, 0.21686, 0.60065, 1.7206", \
+                        "0.029525, 0.035067, 0.049239, 0.089364, 0.21685, 0.60032, 1.7208", \
+                        "0.032910, 0.038069, 0.051518, 0.090173, 0.21670, 0.60034, 1.7208", \
+                        "0.041737, 0.047252, 0.061000, 0.096555, 0.21755, 0.60080, 1.7208", \
+                        "0.050247, 0.055434, 0.069950, 0.10447, 0.22015, 0.60125, 1.7208");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027771, 0.030945, 0.038708, 0.056736, 0.10050, 0.22254, 0.60108", \
-                        "0.027817, 0.030949, 0.038692, 0.056745, 0.10051, 0.22258, 0.60101", \
-                        "0.027755, 0.030967, 0.038710, 0.056759, 0.10051, 0.22259, 0.60106", \
-                        "0.027837, 0.030973, 0.038707, 0.056769, 0.10052, 0.22260, 0.60110", \
-                        "0.027800, 0.030969, 0.038713, 0.056783, 0.10053, 0.22259, 0.60117", \
-                        "0.027986, 0.031131, 0.038873, 0.056874, 0.10058, 0.22260, 0.60096", \
-                        "0.028034, 0.031147, 0.038916, 0.056993, 0.10077, 0.22286, 0.60169");
+                    values ("0.031644, 0.034879, 0.043181, 0.063503, 0.11543, 0.26346, 0.71753", \
+                        "0.031641, 0.034846, 0.043186, 0.063503, 0.11548, 0.26348, 0.71753", \
+                        "0.031634, 0.034867, 0.043168, 0.063448, 0.11548, 0.26354, 0.71752", \
+                        "0.031628, 0.034843, 0.043151, 0.063488, 0.11555, 0.26345, 0.71749", \
+                        "0.031619, 0.034855, 0.043183, 0.063489, 0.11548, 0.26351, 0.71748", \
+                        "0.031742, 0.035030, 0.043331, 0.063627, 0.11547, 0.26353, 0.71729", \
+                        "0.031766, 0.035017, 0.043281, 0.063693, 0.11579, 0.26391, 0.71792");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.042922, 0.044517, 0.049542, 0.064960, 0.11023, 0.24121, 0.62158", \
-                        "0.042894, 0.044495, 0.049513, 0.064925, 0.11021, 0.24116, 0.62155", \
-                        "0.043133, 0.044742, 0.049760, 0.065129, 0.11038, 0.24136, 0.62174", \
-                        "0.044946, 0.046535, 0.051499, 0.066722, 0.11177, 0.24276, 0.62324", \
-                        "0.052950, 0.054400, 0.059072, 0.073768, 0.11811, 0.24869, 0.62913", \
-                        "0.070733, 0.071951, 0.076199, 0.090177, 0.13339, 0.26269, 0.64257", \
-                        "0.10282, 0.10386, 0.10779, 0.12124, 0.16341, 0.29102, 0.66934");
+                    values ("0.039242, 0.040837, 0.045868, 0.061281, 0.10642, 0.23726, 0.61755", \
+                        "0.039205, 0.040808, 0.045838, 0.061247, 0.10639, 0.23723, 0.61753", \
+                        "0.039415, 0.041024, 0.046040, 0.061422, 0.10657, 0.23743, 0.61774", \
+                        "0.041016, 0.042610, 0.047576, 0.062818, 0.10785, 0.23874, 0.61909", \
+                        "0.048180, 0.049657, 0.054376, 0.069100, 0.11352, 0.24412, 0.62445", \
+                        "0.064167, 0.065430, 0.069751, 0.083777, 0.12709, 0.25662, 0.63653", \
+                        "0.093170, 0.094272, 0.098260, 0.11168, 0.15381, 0.28155, 0.66022");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.061575, 0.059218, 0.052931, 0.036505, -0.0086690, -0.13926, -0.51950", \
-                        "0.061068, 0.058707, 0.052429, 0.035985, -0.0091910, -0.13980, -0.51999", \
-                        "0.060401, 0.058050, 0.051753, 0.035302, -0.0098803, -0.14049, -0.52068", \
-                        "0.059770, 0.057415, 0.051105, 0.034664, -0.010531, -0.14115, -0.52132", \
-                        "0.060144, 0.057792, 0.051485, 0.035035, -0.010175, -0.14078, -0.52095", \
-                        "0.063636, 0.061272, 0.054978, 0.038490, -0.0067519, -0.13734, -0.51750", \
-                        "0.070216, 0.067837, 0.061508, 0.045019, -0.00025265, -0.13082, -0.51098");
+                    values ("0.056549, 0.054241, 0.048044, 0.031690, -0.013510, -0.14419, -0.52441", \
+                        "0.056107, 0.053805, 0.047603, 0.031258, -0.013951, -0.14463, -0.52485", \
+                        "0.055521, 0.053213, 0.047011, 0.030655, -0.014555, -0.14524, -0.52545", \
+                        "0.054930, 0.052619, 0.046411, 0.030055, -0.015168, -0.14584, -0.52605", \
+                        "0.055372, 0.053066, 0.046861, 0.030496, -0.014737, -0.14541, -0.52561", \
+                        "0.058291, 0.055988, 0.049770, 0.033381, -0.011861, -0.14253, -0.52272", \
+                        "0.063875, 0.061568, 0.055331, 0.038941, -0.0063094, -0.13697, -0.51715");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.072283, 0.078172, 0.092593, 0.12599, 0.21276, 0.46161, 1.1846", \
-                        "0.078591, 0.084473, 0.098885, 0.13228, 0.21904, 0.46787, 1.1909", \
-                        "0.093801, 0.099700, 0.11410, 0.14743, 0.23412, 0.48302, 1.2061", \
-                        "0.13161, 0.13745, 0.15170, 0.18465, 0.27101, 0.51991, 1.2430", \
-                        "0.22090, 0.22694, 0.24155, 0.27381, 0.35877, 0.60686, 1.3299", \
-                        "0.40427, 0.41092, 0.42731, 0.46221, 0.54535, 0.79098, 1.5128", \
-                        "0.77715, 0.78429, 0.80171, 0.83933, 0.92204, 1.1643, 1.8831");
+                    values ("0.080583, 0.086559, 0.10147, 0.13684, 0.22971, 0.49669, 1.2730", \
+                        "0.086927, 0.092923, 0.10784, 0.14320, 0.23611, 0.50306, 1.2794", \
+                        "0.10208, 0.10809, 0.12297, 0.15830, 0.25118, 0.51826, 1.2945", \
+                        "0.13935, 0.14530, 0.16003, 0.19503, 0.28770, 0.55484, 1.3312", \
+                        "0.22844, 0.23442, 0.24903, 0.28309, 0.37448, 0.64104, 1.4172", \
+                        "0.40951, 0.41603, 0.43237, 0.46800, 0.55751, 0.82189, 1.5972", \
+                        "0.77336, 0.78034, 0.79764, 0.83561, 0.92396, 1.1850, 1.9576");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.28514, 0.28986, 0.30110, 0.32516, 0.37460, 0.48345, 0.77184", \
-                        "0.28863, 0.29334, 0.30457, 0.32863, 0.37807, 0.48692, 0.77527", \
-                        "0.29926, 0.30398, 0.31518, 0.33925, 0.38864, 0.49748, 0.78585", \
-                        "0.32856, 0.33329, 0.34450, 0.36853, 0.41793, 0.52670, 0.81508", \
-                        "0.40096, 0.40571, 0.41690, 0.44093, 0.49033, 0.59915, 0.88742", \
-                        "0.53253, 0.53731, 0.54854, 0.57257, 0.62195, 0.73073, 1.0191", \
-                        "0.72317, 0.72792, 0.73913, 0.76324, 0.81266, 0.92170, 1.2104");
+                    values ("0.28763, 0.29243, 0.30403, 0.32954, 0.38316, 0.50398, 0.82770", \
+                        "0.29117, 0.29596, 0.30757, 0.33310, 0.38672, 0.50753, 0.83123", \
+                        "0.30180, 0.30656, 0.31817, 0.34368, 0.39730, 0.51808, 0.84173", \
+                        "0.33086, 0.33563, 0.34724, 0.37272, 0.42632, 0.54711, 0.87086", \
+                        "0.40210, 0.40688, 0.41846, 0.44394, 0.49751, 0.61828, 0.94206", \
+                        "0.52607, 0.53085, 0.54249, 0.56802, 0.62160, 0.74231, 1.0661", \
+                        "0.70358, 0.70842, 0.72000, 0.74554, 0.79922, 0.92024, 1.2443");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025402, 0.030761, 0.044024, 0.079920, 0.19491, 0.54316, 1.5594", \
-                        "0.025417, 0.030775, 0.044026, 0.079953, 0.19487, 0.54295, 1.5595", \
-                        "0.025381, 0.030776, 0.043994, 0.079970, 0.19481, 0.54321, 1.5593", \
-                        "0.025362, 0.030742, 0.043980, 0.079895, 0.19491, 0.54295, 1.5596", \
-                        "0.029727, 0.034945, 0.047297, 0.081099, 0.19494, 0.54318, 1.5597", \
-                        "0.038780, 0.044113, 0.057549, 0.088722, 0.19603, 0.54334, 1.5594", \
-                        "0.046746, 0.052044, 0.066079, 0.097037, 0.19897, 0.54364, 1.5600");
+                    values ("0.029611, 0.035131, 0.049360, 0.089351, 0.21650, 0.60032, 1.7207", \
+                        "0.029616, 0.035157, 0.049369, 0.089323, 0.21687, 0.60037, 1.7208", \
+                        "0.029635, 0.035144, 0.049368, 0.089357, 0.21686, 0.60065, 1.7206", \
+                        "0.029525, 0.035067, 0.049239, 0.089364, 0.21685, 0.60032, 1.7208", \
+                        "0.032910, 0.038069, 0.051518, 0.090173, 0.21670, 0.60034, 1.7208", \
+                        "0.041737, 0.047252, 0.061000, 0.096555, 0.21755, 0.60080, 1.7208", \
+                        "0.050247, 0.055434, 0.069950, 0.10447, 0.22015, 0.60125, 1.7208");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027771, 0.030945, 0.038708, 0.056736, 0.10050, 0.22254, 0.60108", \
-                        "0.027817, 0.030949, 0.038692, 0.056745, 0.10051, 0.22258, 0.60101", \
-                        "0.027755, 0.030967, 0.038710, 0.056759, 0.10051, 0.22259, 0.60106", \
-                        "0.027837, 0.030973, 0.038707, 0.056769, 0.10052, 0.22260, 0.60110", \
-                        "0.027800, 0.030969, 0.038713, 0.056783, 0.10053, 0.22259, 0.60117", \
-                        "0.027986, 0.031131, 0.038873, 0.056874, 0.10058, 0.22260, 0.60096", \
-                        "0.028034, 0.031147, 0.038916, 0.056993, 0.10077, 0.22286, 0.60169");
+                    values ("0.031644, 0.034879, 0.043181, 0.063503, 0.11543, 0.26346, 0.71753", \
+                        "0.031641, 0.034846, 0.043186, 0.063503, 0.11548, 0.26348, 0.71753", \
+                        "0.031634, 0.034867, 0.043168, 0.063448, 0.11548, 0.26354, 0.71752", \
+                        "0.031628, 0.034843, 0.043151, 0.063488, 0.11555, 0.26345, 0.71749", \
+                        "0.031619, 0.034855, 0.043183, 0.063489, 0.11548, 0.26351, 0.71748", \
+                        "0.031742, 0.035030, 0.043331, 0.063627, 0.11547, 0.26353, 0.71729", \
+                        "0.031766, 0.035017, 0.043281, 0.063693, 0.11579, 0.26391, 0.71792");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048840;
-            rise_capacitance : 0.0048817;
-            fall_capacitance : 0.0048863;
+            capacitance : 0.0049228;
+            rise_capacitance : 0.0049215;
+            fall_capacitance : 0.0049242;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29283;
+            max_capacitance : 0.25975;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052822, 0.057717, 0.070195, 0.10237, 0.18931, 0.43819, 1.1612", \
-                        "0.058425, 0.063325, 0.075791, 0.10794, 0.19487, 0.44381, 1.1668", \
-                        "0.072152, 0.077017, 0.089381, 0.12134, 0.20821, 0.45727, 1.1803", \
-                        "0.10434, 0.10929, 0.12150, 0.15282, 0.23921, 0.48830, 1.2115", \
-                        "0.16485, 0.17081, 0.18501, 0.21682, 0.30192, 0.55031, 1.2733", \
-                        "0.28084, 0.28742, 0.30361, 0.33794, 0.42136, 0.66760, 1.3897", \
-                        "0.50536, 0.51240, 0.52958, 0.56677, 0.64940, 0.89235, 1.6118");
+                    values ("0.059272, 0.064533, 0.078136, 0.11275, 0.20577, 0.47287, 1.2491", \
+                        "0.064882, 0.070138, 0.083739, 0.11833, 0.21136, 0.47843, 1.2547", \
+                        "0.078460, 0.083697, 0.097201, 0.13166, 0.22472, 0.49194, 1.2682", \
+                        "0.11081, 0.11596, 0.12913, 0.16298, 0.25570, 0.52300, 1.2993", \
+                        "0.17272, 0.17859, 0.19292, 0.22671, 0.31829, 0.58498, 1.3614", \
+                        "0.28812, 0.29454, 0.31062, 0.34580, 0.43567, 0.70060, 1.4762", \
+                        "0.50672, 0.51357, 0.53067, 0.56819, 0.65666, 0.91839, 1.6917");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.23142, 0.23617, 0.24738, 0.27144, 0.32083, 0.42960, 0.71783", \
-                        "0.23377, 0.23849, 0.24971, 0.27375, 0.32313, 0.43192, 0.72013", \
-                        "0.24307, 0.24778, 0.25899, 0.28301, 0.33237, 0.44117, 0.72937", \
-                        "0.26990, 0.27463, 0.28583, 0.30983, 0.35921, 0.46800, 0.75619", \
-                        "0.32578, 0.33052, 0.34169, 0.36572, 0.41505, 0.52385, 0.81214", \
-                        "0.40524, 0.40999, 0.42121, 0.44530, 0.49480, 0.60388, 0.89235", \
-                        "0.51328, 0.51803, 0.52928, 0.55330, 0.60281, 0.71190, 1.0008");
+                    values ("0.23819, 0.24297, 0.25460, 0.28010, 0.33370, 0.45448, 0.77824", \
+                        "0.24058, 0.24538, 0.25699, 0.28251, 0.33611, 0.45687, 0.78067", \
+                        "0.24974, 0.25455, 0.26611, 0.29162, 0.34522, 0.46599, 0.78972", \
+                        "0.27625, 0.28102, 0.29258, 0.31807, 0.37166, 0.49243, 0.81622", \
+                        "0.32936, 0.33414, 0.34574, 0.37118, 0.42474, 0.54553, 0.86932", \
+                        "0.40349, 0.40828, 0.41990, 0.44545, 0.49920, 0.62033, 0.94417", \
+                        "0.50440, 0.50922, 0.52084, 0.54639, 0.60014, 0.72131, 1.0459");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.019572, 0.024197, 0.037470, 0.076619, 0.19436, 0.54297, 1.5593", \
-                        "0.019569, 0.024242, 0.037505, 0.076544, 0.19435, 0.54305, 1.5593", \
-                        "0.019584, 0.024208, 0.037525, 0.076570, 0.19433, 0.54297, 1.5594", \
-                        "0.021586, 0.025983, 0.038429, 0.076744, 0.19437, 0.54301, 1.5590", \
-                        "0.028382, 0.033439, 0.045510, 0.079797, 0.19459, 0.54284, 1.5589", \
-                        "0.037075, 0.042457, 0.055812, 0.087227, 0.19571, 0.54302, 1.5596", \
-                        "0.045540, 0.050686, 0.064631, 0.095670, 0.19835, 0.54371, 1.5592");
+                    values ("0.023715, 0.028882, 0.043636, 0.086425, 0.21639, 0.60041, 1.7206", \
+                        "0.023719, 0.028894, 0.043687, 0.086422, 0.21600, 0.60031, 1.7202", \
+                        "0.023719, 0.028895, 0.043655, 0.086592, 0.21639, 0.60053, 1.7204", \
+                        "0.025021, 0.030040, 0.044266, 0.086740, 0.21637, 0.60055, 1.7205", \
+                        "0.031704, 0.036773, 0.050077, 0.089140, 0.21624, 0.60058, 1.7203", \
+                        "0.040199, 0.045549, 0.059260, 0.095117, 0.21735, 0.60086, 1.7207", \
+                        "0.048781, 0.053913, 0.068388, 0.10293, 0.21943, 0.60075, 1.7210");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027629, 0.030840, 0.038556, 0.056615, 0.10042, 0.22253, 0.60120", \
-                        "0.027651, 0.030793, 0.038549, 0.056607, 0.10042, 0.22253, 0.60121", \
-                        "0.027666, 0.030790, 0.038546, 0.056608, 0.10043, 0.22256, 0.60120", \
-                        "0.027680, 0.030795, 0.038554, 0.056641, 0.10044, 0.22256, 0.60120", \
-                        "0.027676, 0.030807, 0.038573, 0.056650, 0.10046, 0.22255, 0.60115", \
-                        "0.027873, 0.031002, 0.038775, 0.056916, 0.10084, 0.22287, 0.60115", \
-                        "0.027866, 0.031070, 0.038828, 0.056951, 0.10081, 0.22309, 0.60208");
+                    values ("0.031552, 0.034789, 0.043091, 0.063433, 0.11543, 0.26351, 0.71738", \
+                        "0.031541, 0.034782, 0.043104, 0.063433, 0.11553, 0.26353, 0.71739", \
+                        "0.031531, 0.034770, 0.043059, 0.063425, 0.11543, 0.26349, 0.71748", \
+                        "0.031526, 0.034757, 0.043085, 0.063419, 0.11540, 0.26350, 0.71749", \
+                        "0.031483, 0.034711, 0.043033, 0.063397, 0.11549, 0.26348, 0.71736", \
+                        "0.031725, 0.034970, 0.043301, 0.063733, 0.11593, 0.26386, 0.71740", \
+                        "0.031782, 0.035029, 0.043340, 0.063769, 0.11589, 0.26419, 0.71856");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.039264, 0.041092, 0.046466, 0.062323, 0.10776, 0.23870, 0.61903", \
-                        "0.039297, 0.041091, 0.046446, 0.062284, 0.10773, 0.23869, 0.61902", \
-                        "0.039748, 0.041518, 0.046825, 0.062549, 0.10797, 0.23899, 0.61936", \
-                        "0.042518, 0.044201, 0.049311, 0.064689, 0.10989, 0.24092, 0.62140", \
-                        "0.050194, 0.051705, 0.056452, 0.071281, 0.11582, 0.24653, 0.62701", \
-                        "0.066206, 0.067449, 0.071779, 0.085868, 0.12929, 0.25892, 0.63897", \
-                        "0.096037, 0.097104, 0.10108, 0.11461, 0.15692, 0.28485, 0.66346");
+                    values ("0.035738, 0.037524, 0.042890, 0.058676, 0.10396, 0.23478, 0.61505", \
+                        "0.035722, 0.037508, 0.042868, 0.058647, 0.10394, 0.23477, 0.61504", \
+                        "0.036130, 0.037897, 0.043210, 0.058916, 0.10422, 0.23510, 0.61539", \
+                        "0.038676, 0.040366, 0.045479, 0.060893, 0.10604, 0.23697, 0.61732", \
+                        "0.045758, 0.047276, 0.052055, 0.066907, 0.11149, 0.24220, 0.62255", \
+                        "0.060333, 0.061633, 0.066014, 0.080148, 0.12367, 0.25346, 0.63351", \
+                        "0.087515, 0.088635, 0.092669, 0.10619, 0.14853, 0.27662, 0.65555");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.061290, 0.058949, 0.052670, 0.036270, -0.0088862, -0.13951, -0.51968", \
-                        "0.060512, 0.058163, 0.051896, 0.035481, -0.0096837, -0.14030, -0.52048", \
-                        "0.059670, 0.057308, 0.051041, 0.034617, -0.010567, -0.14119, -0.52134", \
-                        "0.059144, 0.056782, 0.050499, 0.034086, -0.011104, -0.14173, -0.52191", \
-                        "0.060472, 0.058125, 0.051837, 0.035421, -0.0097949, -0.14042, -0.52058", \
-                        "0.063571, 0.061209, 0.054909, 0.038445, -0.0067902, -0.13741, -0.51757", \
-                        "0.069512, 0.067156, 0.060855, 0.044377, -0.00088148, -0.13150, -0.51165");
+                    values ("0.056737, 0.054436, 0.048243, 0.031909, -0.013291, -0.14398, -0.52421", \
+                        "0.056069, 0.053767, 0.047575, 0.031246, -0.013957, -0.14465, -0.52487", \
+                        "0.055305, 0.053000, 0.046797, 0.030463, -0.014753, -0.14544, -0.52565", \
+                        "0.054806, 0.052497, 0.046297, 0.029955, -0.015258, -0.14595, -0.52616", \
+                        "0.055958, 0.053650, 0.047462, 0.031114, -0.014127, -0.14481, -0.52500", \
+                        "0.058540, 0.056226, 0.050009, 0.033634, -0.011623, -0.14231, -0.52249", \
+                        "0.063756, 0.061440, 0.055217, 0.038821, -0.0064502, -0.13713, -0.51731");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052822, 0.057717, 0.070195, 0.10237, 0.18931, 0.43819, 1.1612", \
-                        "0.058425, 0.063325, 0.075791, 0.10794, 0.19487, 0.44381, 1.1668", \
-                        "0.072152, 0.077017, 0.089381, 0.12134, 0.20821, 0.45727, 1.1803", \
-                        "0.10434, 0.10929, 0.12150, 0.15282, 0.23921, 0.48830, 1.2115", \
-                        "0.16485, 0.17081, 0.18501, 0.21682, 0.30192, 0.55031, 1.2733", \
-                        "0.28084, 0.28742, 0.30361, 0.33794, 0.42136, 0.66760, 1.3897", \
-                        "0.50536, 0.51240, 0.52958, 0.56677, 0.64940, 0.89235, 1.6118");
+                    values ("0.059272, 0.064533, 0.078136, 0.11275, 0.20577, 0.47287, 1.2491", \
+                        "0.064882, 0.070138, 0.083739, 0.11833, 0.21136, 0.47843, 1.2547", \
+                        "0.078460, 0.083697, 0.097201, 0.13166, 0.22472, 0.49194, 1.2682", \
+                        "0.11081, 0.11596, 0.12913, 0.16298, 0.25570, 0.52300, 1.2993", \
+                        "0.17272, 0.17859, 0.19292, 0.22671, 0.31829, 0.58498, 1.3614", \
+                        "0.28812, 0.29454, 0.31062, 0.34580, 0.43567, 0.70060, 1.4762", \
+                        "0.50672, 0.51357, 0.53067, 0.56819, 0.65666, 0.91839, 1.6917");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.23142, 0.23617, 0.24738, 0.27144, 0.32083, 0.42960, 0.71783", \
-                        "0.23377, 0.23849, 0.24971, 0.27375, 0.32313, 0.43192, 0.72013", \
-                        "0.24307, 0.24778, 0.25899, 0.28301, 0.33237, 0.44117, 0.72937", \
-                        "0.26990, 0.27463, 0.28583, 0.30983, 0.35921, 0.46800, 0.75619", \
-                        "0.32578, 0.33052, 0.34169, 0.36572, 0.41505, 0.52385, 0.81214", \
-                        "0.40524, 0.40999, 0.42121, 0.44530, 0.49480, 0.60388, 0.89235", \
-                        "0.51328, 0.51803, 0.52928, 0.55330, 0.60281, 0.71190, 1.0008");
+                    values ("0.23819, 0.24297, 0.25460, 0.28010, 0.33370, 0.45448, 0.77824", \
+                        "0.24058, 0.24538, 0.25699, 0.28251, 0.33611, 0.45687, 0.78067", \
+                        "0.24974, 0.25455, 0.26611, 0.29162, 0.34522, 0.46599, 0.78972", \
+                        "0.27625, 0.28102, 0.29258, 0.31807, 0.37166, 0.49243, 0.81622", \
+                        "0.32936, 0.33414, 0.34574, 0.37118, 0.42474, 0.54553, 0.86932", \
+                        "0.40349, 0.40828, 0.41990, 0.44545, 0.49920, 0.62033, 0.94417", \
+                        "0.50440, 0.50922, 0.52084, 0.54639, 0.60014, 0.72131, 1.0459");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.019572, 0.024197, 0.037470, 0.076619, 0.19436, 0.54297, 1.5593", \
-                        "0.019569, 0.024242, 0.037505, 0.076544, 0.19435, 0.54305, 1.5593", \
-                        "0.019584, 0.024208, 0.037525, 0.076570, 0.19433, 0.54297, 1.5594", \
-                        "0.021586, 0.025983, 0.038429, 0.076744, 0.19437, 0.54301, 1.5590", \
-                        "0.028382, 0.033439, 0.045510, 0.079797, 0.19459, 0.54284, 1.5589", \
-                        "0.037075, 0.042457, 0.055812, 0.087227, 0.19571, 0.54302, 1.5596", \
-                        "0.045540, 0.050686, 0.064631, 0.095670, 0.19835, 0.54371, 1.5592");
+                    values ("0.023715, 0.028882, 0.043636, 0.086425, 0.21639, 0.60041, 1.7206", \
+                        "0.023719, 0.028894, 0.043687, 0.086422, 0.21600, 0.60031, 1.7202", \
+                        "0.023719, 0.028895, 0.043655, 0.086592, 0.21639, 0.60053, 1.7204", \
+                        "0.025021, 0.030040, 0.044266, 0.086740, 0.21637, 0.60055, 1.7205", \
+                        "0.031704, 0.036773, 0.050077, 0.089140, 0.21624, 0.60058, 1.7203", \
+                        "0.040199, 0.045549, 0.059260, 0.095117, 0.21735, 0.60086, 1.7207", \
+                        "0.048781, 0.053913, 0.068388, 0.10293, 0.21943, 0.60075, 1.7210");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027629, 0.030840, 0.038556, 0.056615, 0.10042, 0.22253, 0.60120", \
-                        "0.027651, 0.030793, 0.038549, 0.056607, 0.10042, 0.22253, 0.60121", \
-                        "0.027666, 0.030790, 0.038546, 0.056608, 0.10043, 0.22256, 0.60120", \
-                        "0.027680, 0.030795, 0.038554, 0.056641, 0.10044, 0.22256, 0.60120", \
-                        "0.027676, 0.030807, 0.038573, 0.056650, 0.10046, 0.22255, 0.60115", \
-                        "0.027873, 0.031002, 0.038775, 0.056916, 0.10084, 0.22287, 0.60115", \
-                        "0.027866, 0.031070, 0.038828, 0.056951, 0.10081, 0.22309, 0.60208");
+                    values ("0.031552, 0.034789, 0.043091, 0.063433, 0.11543, 0.26351, 0.71738", \
+                        "0.031541, 0.034782, 0.043104, 0.063433, 0.11553, 0.26353, 0.71739", \
+                        "0.031531, 0.034770, 0.043059, 0.063425, 0.11543, 0.26349, 0.71748", \
+                        "0.031526, 0.034757, 0.043085, 0.063419, 0.11540, 0.26350, 0.71749", \
+                        "0.031483, 0.034711, 0.043033, 0.063397, 0.11549, 0.26348, 0.71736", \
+                        "0.031725, 0.034970, 0.043301, 0.063733, 0.11593, 0.26386, 0.71740", \
+                        "0.031782, 0.035029, 0.043340, 0.063769, 0.11589, 0.26419, 0.71856");
                 }
             }
         }

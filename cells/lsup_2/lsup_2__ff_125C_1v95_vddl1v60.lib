@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0049268;
-            rise_capacitance : 0.0049253;
-            fall_capacitance : 0.0049284;
+            capacitance : 0.0049676;
+            rise_capacitance : 0.0049676;
+            fall_capacitance : 0.0049676;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29277;
+            max_capacitance : 0.25974;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.043650, 0.048174, 0.060192, 0.092118, 0.17894, 0.42780, 1.1507", \
-                        "0.048694, 0.053212, 0.065185, 0.097047, 0.18389, 0.43280, 1.1557", \
-                        "0.060924, 0.065348, 0.077093, 0.10865, 0.19546, 0.44448, 1.1676", \
-                        "0.084660, 0.089481, 0.10148, 0.13254, 0.21891, 0.46805, 1.1912", \
-                        "0.12245, 0.12828, 0.14211, 0.17374, 0.25917, 0.50770, 1.2308", \
-                        "0.18682, 0.19335, 0.20938, 0.24342, 0.32717, 0.57400, 1.2963", \
-                        "0.29713, 0.30408, 0.32120, 0.35811, 0.44072, 0.68420, 1.4042");
+                    values ("0.049565, 0.054620, 0.067933, 0.10229, 0.19522, 0.46227, 1.2384", \
+                        "0.054586, 0.059624, 0.072904, 0.10722, 0.20021, 0.46719, 1.2434", \
+                        "0.066708, 0.071650, 0.084704, 0.11883, 0.21186, 0.47907, 1.2553", \
+                        "0.091025, 0.096109, 0.10917, 0.14279, 0.23552, 0.50277, 1.2792", \
+                        "0.13037, 0.13617, 0.15028, 0.18405, 0.27600, 0.54282, 1.3192", \
+                        "0.19564, 0.20207, 0.21801, 0.25302, 0.34319, 0.60863, 1.3844", \
+                        "0.30451, 0.31124, 0.32827, 0.36548, 0.45396, 0.71612, 1.4898");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.20709, 0.21186, 0.22308, 0.24713, 0.29651, 0.40530, 0.69367", \
-                        "0.20847, 0.21319, 0.22440, 0.24844, 0.29781, 0.40659, 0.69496", \
-                        "0.21671, 0.22143, 0.23262, 0.25663, 0.30597, 0.41475, 0.70305", \
-                        "0.24045, 0.24519, 0.25638, 0.28037, 0.32970, 0.43848, 0.72675", \
-                        "0.27996, 0.28468, 0.29585, 0.31983, 0.36915, 0.47795, 0.76636", \
-                        "0.33418, 0.33893, 0.35017, 0.37425, 0.42376, 0.53303, 0.82147", \
-                        "0.42046, 0.42522, 0.43653, 0.46079, 0.51066, 0.62034, 0.90967");
+                    values ("0.21573, 0.22053, 0.23214, 0.25766, 0.31126, 0.43204, 0.75574", \
+                        "0.21714, 0.22192, 0.23354, 0.25905, 0.31265, 0.43343, 0.75721", \
+                        "0.22512, 0.22993, 0.24150, 0.26698, 0.32055, 0.44134, 0.76514", \
+                        "0.24823, 0.25300, 0.26458, 0.29005, 0.34359, 0.46437, 0.78810", \
+                        "0.28537, 0.29016, 0.30173, 0.32717, 0.38070, 0.50148, 0.82526", \
+                        "0.33668, 0.34147, 0.35309, 0.37868, 0.43248, 0.55385, 0.87785", \
+                        "0.42020, 0.42505, 0.43677, 0.46258, 0.51683, 0.63874, 0.96364");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.017029, 0.021714, 0.035515, 0.075656, 0.19404, 0.54294, 1.5593", \
-                        "0.017030, 0.021713, 0.035509, 0.075648, 0.19406, 0.54295, 1.5592", \
-                        "0.017205, 0.021871, 0.035617, 0.075687, 0.19403, 0.54276, 1.5593", \
-                        "0.020708, 0.025026, 0.037563, 0.076070, 0.19407, 0.54263, 1.5594", \
-                        "0.027110, 0.032015, 0.044053, 0.079067, 0.19449, 0.54295, 1.5588", \
-                        "0.035984, 0.041432, 0.054537, 0.086154, 0.19552, 0.54335, 1.5595", \
-                        "0.045001, 0.050266, 0.063976, 0.094864, 0.19797, 0.54374, 1.5599");
+                    values ("0.021404, 0.026726, 0.041924, 0.085654, 0.21615, 0.60039, 1.7201", \
+                        "0.021441, 0.026707, 0.041889, 0.085715, 0.21622, 0.60012, 1.7200", \
+                        "0.021525, 0.026809, 0.041989, 0.085676, 0.21619, 0.60043, 1.7205", \
+                        "0.024285, 0.029310, 0.043486, 0.086134, 0.21586, 0.60033, 1.7203", \
+                        "0.030576, 0.035593, 0.048980, 0.088543, 0.21654, 0.60045, 1.7206", \
+                        "0.039267, 0.044789, 0.058172, 0.094399, 0.21759, 0.60089, 1.7206", \
+                        "0.048032, 0.053461, 0.067541, 0.10203, 0.21942, 0.60143, 1.7209");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027613, 0.030714, 0.038504, 0.056559, 0.10039, 0.22254, 0.60094", \
-                        "0.027567, 0.030729, 0.038498, 0.056561, 0.10039, 0.22254, 0.60096", \
-                        "0.027602, 0.030726, 0.038492, 0.056571, 0.10041, 0.22253, 0.60116", \
-                        "0.027619, 0.030740, 0.038472, 0.056553, 0.10040, 0.22255, 0.60118", \
-                        "0.027565, 0.030776, 0.038505, 0.056610, 0.10041, 0.22255, 0.60092", \
-                        "0.027848, 0.030964, 0.038749, 0.056935, 0.10089, 0.22323, 0.60127", \
-                        "0.028286, 0.031429, 0.039296, 0.057515, 0.10161, 0.22398, 0.60262");
+                    values ("0.031512, 0.034752, 0.043075, 0.063406, 0.11548, 0.26343, 0.71753", \
+                        "0.031504, 0.034738, 0.043067, 0.063405, 0.11535, 0.26348, 0.71749", \
+                        "0.031496, 0.034725, 0.043043, 0.063396, 0.11552, 0.26350, 0.71739", \
+                        "0.031468, 0.034696, 0.043026, 0.063381, 0.11543, 0.26343, 0.71750", \
+                        "0.031388, 0.034629, 0.042956, 0.063301, 0.11546, 0.26350, 0.71751", \
+                        "0.031752, 0.034982, 0.043341, 0.063791, 0.11609, 0.26426, 0.71766", \
+                        "0.032355, 0.035637, 0.044000, 0.064571, 0.11695, 0.26518, 0.71921");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.037791, 0.039683, 0.045232, 0.061217, 0.10676, 0.23761, 0.61783", \
-                        "0.037820, 0.039699, 0.045219, 0.061182, 0.10663, 0.23755, 0.61785", \
-                        "0.038453, 0.040272, 0.045662, 0.061473, 0.10692, 0.23792, 0.61828", \
-                        "0.041334, 0.043041, 0.048200, 0.063660, 0.10892, 0.23996, 0.62044", \
-                        "0.048452, 0.049990, 0.054822, 0.069751, 0.11445, 0.24526, 0.62576", \
-                        "0.063856, 0.065133, 0.069515, 0.083726, 0.12738, 0.25727, 0.63749", \
-                        "0.094143, 0.095212, 0.099203, 0.11278, 0.15519, 0.28335, 0.66232");
+                    values ("0.034268, 0.036139, 0.041667, 0.057554, 0.10281, 0.23360, 0.61384", \
+                        "0.034261, 0.036129, 0.041635, 0.057518, 0.10280, 0.23359, 0.61385", \
+                        "0.034869, 0.036683, 0.042078, 0.057862, 0.10318, 0.23404, 0.61433", \
+                        "0.037577, 0.039295, 0.044455, 0.059941, 0.10513, 0.23606, 0.61642", \
+                        "0.044234, 0.045780, 0.050620, 0.065570, 0.11028, 0.24107, 0.62142", \
+                        "0.058559, 0.059886, 0.064306, 0.078542, 0.12225, 0.25225, 0.63240", \
+                        "0.086861, 0.087994, 0.092070, 0.10564, 0.14806, 0.27637, 0.65552");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.063307, 0.060985, 0.054699, 0.038326, -0.0068239, -0.13745, -0.51773", \
-                        "0.062271, 0.059926, 0.053643, 0.037255, -0.0079043, -0.13854, -0.51881", \
-                        "0.061318, 0.058967, 0.052694, 0.036292, -0.0088921, -0.13952, -0.51965", \
-                        "0.061283, 0.058920, 0.052651, 0.036242, -0.0089647, -0.13959, -0.51977", \
-                        "0.062834, 0.060495, 0.054214, 0.037774, -0.0074351, -0.13804, -0.51822", \
-                        "0.066344, 0.063986, 0.057681, 0.041219, -0.0040257, -0.13465, -0.51481", \
-                        "0.075358, 0.072998, 0.066685, 0.050154, 0.0048737, -0.12577, -0.50593");
+                    values ("0.058908, 0.056607, 0.050427, 0.034107, -0.011093, -0.14179, -0.52202", \
+                        "0.058010, 0.055702, 0.049520, 0.033200, -0.012007, -0.14271, -0.52292", \
+                        "0.057117, 0.054812, 0.048616, 0.032283, -0.012931, -0.14363, -0.52384", \
+                        "0.057071, 0.054764, 0.048574, 0.032245, -0.012986, -0.14368, -0.52388", \
+                        "0.058345, 0.056041, 0.049849, 0.033501, -0.011730, -0.14241, -0.52259", \
+                        "0.061471, 0.059169, 0.052954, 0.036567, -0.0087052, -0.13940, -0.51957", \
+                        "0.070067, 0.067746, 0.061519, 0.045085, -0.00021921, -0.13091, -0.51108");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.043650, 0.048174, 0.060192, 0.092118, 0.17894, 0.42780, 1.1507", \
-                        "0.048694, 0.053212, 0.065185, 0.097047, 0.18389, 0.43280, 1.1557", \
-                        "0.060924, 0.065348, 0.077093, 0.10865, 0.19546, 0.44448, 1.1676", \
-                        "0.084660, 0.089481, 0.10148, 0.13254, 0.21891, 0.46805, 1.1912", \
-                        "0.12245, 0.12828, 0.14211, 0.17374, 0.25917, 0.50770, 1.2308", \
-                        "0.18682, 0.19335, 0.20938, 0.24342, 0.32717, 0.57400, 1.2963", \
-                        "0.29713, 0.30408, 0.32120, 0.35811, 0.44072, 0.68420, 1.4042");
+                    values ("0.049565, 0.054620, 0.067933, 0.10229, 0.19522, 0.46227, 1.2384", \
+                        "0.054586, 0.059624, 0.072904, 0.10722, 0.20021, 0.46719, 1.2434", \
+                        "0.066708, 0.071650, 0.084704, 0.11883, 0.21186, 0.47907, 1.2553", \
+                        "0.091025, 0.096109, 0.10917, 0.14279, 0.23552, 0.50277, 1.2792", \
+                        "0.13037, 0.13617, 0.15028, 0.18405, 0.27600, 0.54282, 1.3192", \
+                        "0.19564, 0.20207, 0.21801, 0.25302, 0.34319, 0.60863, 1.3844", \
+                        "0.30451, 0.31124, 0.32827, 0.36548, 0.45396, 0.71612, 1.4898");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.20709, 0.21186, 0.22308, 0.24713, 0.29651, 0.40530, 0.69367", \
-                        "0.20847, 0.21319, 0.22440, 0.24844, 0.29781, 0.40659, 0.69496", \
-                        "0.21671, 0.22143, 0.23262, 0.25663, 0.30597, 0.41475, 0.70305", \
-                        "0.24045, 0.24519, 0.25638, 0.28037, 0.32970, 0.43848, 0.72675", \
-                        "0.27996, 0.28468, 0.29585, 0.31983, 0.36915, 0.47795, 0.76636", \
-                        "0.33418, 0.33893, 0.35017, 0.37425, 0.42376, 0.53303, 0.82147", \
-                        "0.42046, 0.42522, 0.43653, 0.46079, 0.51066, 0.62034, 0.90967");
+                    values ("0.21573, 0.22053, 0.23214, 0.25766, 0.31126, 0.43204, 0.75574", \
+                        "0.21714, 0.22192, 0.23354, 0.25905, 0.31265, 0.43343, 0.75721", \
+                        "0.22512, 0.22993, 0.24150, 0.26698, 0.32055, 0.44134, 0.76514", \
+                        "0.24823, 0.25300, 0.26458, 0.29005, 0.34359, 0.46437, 0.78810", \
+                        "0.28537, 0.29016, 0.30173, 0.32717, 0.38070, 0.50148, 0.82526", \
+                        "0.33668, 0.34147, 0.35309, 0.37868, 0.43248, 0.55385, 0.87785", \
+                        "0.42020, 0.42505, 0.43677, 0.46258, 0.51683, 0.63874, 0.96364");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.017029, 0.021714, 0.035515, 0.075656, 0.19404, 0.54294, 1.5593", \
-                        "0.017030, 0.021713, 0.035509, 0.075648, 0.19406, 0.54295, 1.5592", \
-                        "0.017205, 0.021871, 0.035617, 0.075687, 0.19403, 0.54276, 1.5593", \
-                        "0.020708, 0.025026, 0.037563, 0.076070, 0.19407, 0.54263, 1.5594", \
-                        "0.027110, 0.032015, 0.044053, 0.079067, 0.19449, 0.54295, 1.5588", \
-                        "0.035984, 0.041432, 0.054537, 0.086154, 0.19552, 0.54335, 1.5595", \
-                        "0.045001, 0.050266, 0.063976, 0.094864, 0.19797, 0.54374, 1.5599");
+                    values ("0.021404, 0.026726, 0.041924, 0.085654, 0.21615, 0.60039, 1.7201", \
+                        "0.021441, 0.026707, 0.041889, 0.085715, 0.21622, 0.60012, 1.7200", \
+                        "0.021525, 0.026809, 0.041989, 0.085676, 0.21619, 0.60043, 1.7205", \
+                        "0.024285, 0.029310, 0.043486, 0.086134, 0.21586, 0.60033, 1.7203", \
+                        "0.030576, 0.035593, 0.048980, 0.088543, 0.21654, 0.60045, 1.7206", \
+                        "0.039267, 0.044789, 0.058172, 0.094399, 0.21759, 0.60089, 1.7206", \
+                        "0.048032, 0.053461, 0.067541, 0.10203, 0.21942, 0.60143, 1.7209");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027613, 0.030714, 0.038504, 0.056559, 0.10039, 0.22254, 0.60094", \
-                        "0.027567, 0.030729, 0.038498, 0.056561, 0.10039, 0.22254, 0.60096", \
-                        "0.027602, 0.030726, 0.038492, 0.056571, 0.10041, 0.22253, 0.60116", \
-                        "0.027619, 0.030740, 0.038472, 0.056553, 0.10040, 0.22255, 0.60118", \
-                        "0.027565, 0.030776, 0.038505, 0.056610, 0.10041, 0.22255, 0.60092", \
-                        "0.027848, 0.030964, 0.038749, 0.056935, 0.10089, 0.22323, 0.60127", \
-                        "0.028286, 0.031429, 0.039296, 0.057515, 0.10161, 0.22398, 0.60262");
+                    values ("0.031512, 0.034752, 0.043075, 0.063406, 0.11548, 0.26343, 0.71753", \
+                        "0.031504, 0.034738, 0.043067, 0.063405, 0.11535, 0.26348, 0.71749", \
+                        "0.031496, 0.034725, 0.043043, 0.063396, 0.11552, 0.26350, 0.71739", \
+                        "0.031468, 0.034696, 0.043026, 0.063381, 0.11543, 0.26343, 0.71750", \
+                        "0.031388, 0.034629, 0.042956, 0.063301, 0.11546, 0.26350, 0.71751", \
+                        "0.031752, 0.034982, 0.043341, 0.063791, 0.11609, 0.26426, 0.71766", \
+                        "0.032355, 0.035637, 0.044000, 0.064571, 0.11695, 0.26518, 0.71921");
                 }
             }
         }

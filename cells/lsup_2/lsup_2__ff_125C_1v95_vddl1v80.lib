@@ -54,7 +54,7 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v80") {
         area : 47.546;
         cell_leakage_power : 3.4599;
         leakage_power () {
-            value : 4.3268;
+            value : 4.3267;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0049637;
-            rise_capacitance : 0.0049660;
-            fall_capacitance : 0.0049614;
+            capacitance : 0.0050048;
+            rise_capacitance : 0.0050051;
+            fall_capacitance : 0.0050045;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.29275;
+            max_capacitance : 0.25971;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.038369, 0.042779, 0.054656, 0.086444, 0.17315, 0.42192, 1.1447", \
-                        "0.042937, 0.047309, 0.059104, 0.090809, 0.17755, 0.42643, 1.1493", \
-                        "0.053267, 0.057537, 0.069050, 0.10042, 0.18719, 0.43624, 1.1593", \
-                        "0.069167, 0.073863, 0.085729, 0.11684, 0.20325, 0.45232, 1.1755", \
-                        "0.089343, 0.095000, 0.10850, 0.14001, 0.22574, 0.47446, 1.1976", \
-                        "0.11361, 0.12008, 0.13601, 0.16998, 0.25413, 0.50150, 1.2242", \
-                        "0.13739, 0.14464, 0.16199, 0.19937, 0.28220, 0.52602, 1.2466");
+                    values ("0.044226, 0.049220, 0.062429, 0.096611, 0.18944, 0.45644, 1.2326", \
+                        "0.048741, 0.053696, 0.066834, 0.10100, 0.19388, 0.46093, 1.2371", \
+                        "0.059003, 0.063838, 0.076702, 0.11066, 0.20366, 0.47079, 1.2471", \
+                        "0.075424, 0.080459, 0.093469, 0.12723, 0.22001, 0.48722, 1.2637", \
+                        "0.097136, 0.10284, 0.11679, 0.15063, 0.24287, 0.50993, 1.2863", \
+                        "0.12313, 0.12957, 0.14558, 0.18081, 0.27136, 0.53730, 1.3132", \
+                        "0.14870, 0.15567, 0.17306, 0.21099, 0.29970, 0.56228, 1.3366");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.19389, 0.19862, 0.20985, 0.23392, 0.28329, 0.39206, 0.68046", \
-                        "0.19439, 0.19914, 0.21033, 0.23436, 0.28372, 0.39249, 0.68087", \
-                        "0.20179, 0.20651, 0.21769, 0.24169, 0.29102, 0.39979, 0.68798", \
-                        "0.22149, 0.22622, 0.23740, 0.26139, 0.31071, 0.41947, 0.70788", \
-                        "0.25208, 0.25679, 0.26795, 0.29195, 0.34127, 0.45005, 0.73842", \
-                        "0.29948, 0.30424, 0.31548, 0.33959, 0.38915, 0.49850, 0.78729", \
-                        "0.39354, 0.39841, 0.40998, 0.43485, 0.48587, 0.59720, 0.88733");
+                    values ("0.20359, 0.20842, 0.22005, 0.24558, 0.29917, 0.41995, 0.74373", \
+                        "0.20416, 0.20895, 0.22055, 0.24607, 0.29967, 0.42045, 0.74414", \
+                        "0.21121, 0.21598, 0.22756, 0.25304, 0.30661, 0.42739, 0.75116", \
+                        "0.22998, 0.23476, 0.24633, 0.27179, 0.32532, 0.44608, 0.76990", \
+                        "0.25916, 0.26395, 0.27551, 0.30094, 0.35442, 0.47519, 0.79892", \
+                        "0.30514, 0.30995, 0.32156, 0.34718, 0.40105, 0.52257, 0.84677", \
+                        "0.39850, 0.40351, 0.41555, 0.44206, 0.49767, 0.62141, 0.94717");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.015845, 0.020608, 0.034648, 0.075253, 0.19398, 0.54292, 1.5593", \
-                        "0.015880, 0.020638, 0.034665, 0.075198, 0.19397, 0.54280, 1.5593", \
-                        "0.016430, 0.021037, 0.034853, 0.075280, 0.19384, 0.54253, 1.5593", \
-                        "0.019881, 0.024235, 0.037015, 0.075889, 0.19391, 0.54294, 1.5590", \
-                        "0.025820, 0.030666, 0.042785, 0.078473, 0.19452, 0.54298, 1.5589", \
-                        "0.034560, 0.040029, 0.053304, 0.085309, 0.19553, 0.54346, 1.5591", \
-                        "0.045852, 0.051124, 0.065133, 0.095547, 0.19803, 0.54371, 1.5600");
+                    values ("0.020412, 0.025742, 0.041105, 0.085233, 0.21605, 0.60038, 1.7205", \
+                        "0.020419, 0.025785, 0.041180, 0.085177, 0.21610, 0.60040, 1.7203", \
+                        "0.020775, 0.026033, 0.041304, 0.085367, 0.21612, 0.60006, 1.7206", \
+                        "0.023641, 0.028677, 0.043252, 0.085907, 0.21612, 0.60039, 1.7202", \
+                        "0.029441, 0.034536, 0.048110, 0.088311, 0.21667, 0.60014, 1.7201", \
+                        "0.038475, 0.044105, 0.057745, 0.093945, 0.21728, 0.60104, 1.7204", \
+                        "0.050279, 0.055660, 0.069679, 0.10370, 0.21968, 0.60127, 1.7212");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027519, 0.030685, 0.038459, 0.056503, 0.10036, 0.22253, 0.60103", \
-                        "0.027562, 0.030729, 0.038434, 0.056544, 0.10038, 0.22250, 0.60120", \
-                        "0.027486, 0.030700, 0.038460, 0.056533, 0.10037, 0.22253, 0.60120", \
-                        "0.027557, 0.030708, 0.038464, 0.056520, 0.10040, 0.22253, 0.60102", \
-                        "0.027647, 0.030802, 0.038574, 0.056628, 0.10043, 0.22256, 0.60102", \
-                        "0.027888, 0.031037, 0.038832, 0.056979, 0.10102, 0.22349, 0.60131", \
-                        "0.029673, 0.032905, 0.040893, 0.059454, 0.10404, 0.22638, 0.60334");
+                    values ("0.031491, 0.034731, 0.043046, 0.063391, 0.11550, 0.26351, 0.71737", \
+                        "0.031432, 0.034716, 0.043056, 0.063387, 0.11549, 0.26349, 0.71753", \
+                        "0.031457, 0.034725, 0.043013, 0.063376, 0.11542, 0.26350, 0.71741", \
+                        "0.031378, 0.034676, 0.043007, 0.063333, 0.11548, 0.26346, 0.71736", \
+                        "0.031429, 0.034755, 0.043011, 0.063307, 0.11532, 0.26351, 0.71749", \
+                        "0.031866, 0.035118, 0.043465, 0.063924, 0.11623, 0.26452, 0.71769", \
+                        "0.034132, 0.037485, 0.046028, 0.066857, 0.11966, 0.26758, 0.72012");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.036979, 0.038923, 0.044571, 0.060618, 0.10601, 0.23685, 0.61712", \
-                        "0.037024, 0.038942, 0.044532, 0.060543, 0.10597, 0.23686, 0.61714", \
-                        "0.037752, 0.039600, 0.045018, 0.060866, 0.10633, 0.23732, 0.61767", \
-                        "0.040663, 0.042398, 0.047600, 0.063123, 0.10842, 0.23947, 0.61994", \
-                        "0.048187, 0.049750, 0.054636, 0.069674, 0.11447, 0.24538, 0.62588", \
-                        "0.065479, 0.066785, 0.071216, 0.085549, 0.12943, 0.25952, 0.63986", \
-                        "0.10239, 0.10347, 0.10741, 0.12093, 0.16344, 0.29188, 0.67113");
+                    values ("0.033447, 0.035372, 0.040981, 0.056899, 0.10211, 0.23287, 0.61311", \
+                        "0.033454, 0.035364, 0.040934, 0.056844, 0.10210, 0.23288, 0.61312", \
+                        "0.034193, 0.036030, 0.041454, 0.057270, 0.10259, 0.23344, 0.61372", \
+                        "0.036963, 0.038688, 0.043895, 0.059430, 0.10467, 0.23558, 0.61593", \
+                        "0.044046, 0.045617, 0.050515, 0.065559, 0.11038, 0.24121, 0.62157", \
+                        "0.060407, 0.061734, 0.066188, 0.080517, 0.12444, 0.25459, 0.63482", \
+                        "0.095584, 0.096691, 0.10070, 0.11419, 0.15667, 0.28516, 0.66455");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.066350, 0.064015, 0.057761, 0.041386, -0.0037390, -0.13439, -0.51459", \
-                        "0.065074, 0.062723, 0.056441, 0.040071, -0.0050899, -0.13569, -0.51592", \
-                        "0.064150, 0.061791, 0.055520, 0.039131, -0.0060598, -0.13670, -0.51684", \
-                        "0.064652, 0.062303, 0.056030, 0.039619, -0.0055804, -0.13621, -0.51639", \
-                        "0.066908, 0.064553, 0.058263, 0.041824, -0.0033883, -0.13400, -0.51417", \
-                        "0.072774, 0.070411, 0.064117, 0.047640, 0.0023840, -0.12826, -0.50834", \
-                        "0.091732, 0.089366, 0.082986, 0.066312, 0.020920, -0.10979, -0.48996");
+                    values ("0.061997, 0.059704, 0.053526, 0.037216, -0.0079841, -0.13869, -0.51891", \
+                        "0.060890, 0.058587, 0.052403, 0.036086, -0.0091212, -0.13982, -0.52004", \
+                        "0.059988, 0.057684, 0.051490, 0.035161, -0.010059, -0.14076, -0.52097", \
+                        "0.060416, 0.058112, 0.051924, 0.035587, -0.0096475, -0.14035, -0.52055", \
+                        "0.062368, 0.060073, 0.053865, 0.037515, -0.0077397, -0.13839, -0.51859", \
+                        "0.067978, 0.065670, 0.059450, 0.043049, -0.0022367, -0.13293, -0.51305", \
+                        "0.086315, 0.083977, 0.077692, 0.061130, 0.015727, -0.11498, -0.49516");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_125C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.038369, 0.042779, 0.054656, 0.086444, 0.17315, 0.42192, 1.1447", \
-                        "0.042937, 0.047309, 0.059104, 0.090809, 0.17755, 0.42643, 1.1493", \
-                        "0.053267, 0.057537, 0.069050, 0.10042, 0.18719, 0.43624, 1.1593", \
-                        "0.069167, 0.073863, 0.085729, 0.11684, 0.20325, 0.45232, 1.1755", \
-                        "0.089343, 0.095000, 0.10850, 0.14001, 0.22574, 0.47446, 1.1976", \
-                        "0.11361, 0.12008, 0.13601, 0.16998, 0.25413, 0.50150, 1.2242", \
-                        "0.13739, 0.14464, 0.16199, 0.19937, 0.28220, 0.52602, 1.2466");
+                    values ("0.044226, 0.049220, 0.062429, 0.096611, 0.18944, 0.45644, 1.2326", \
+                        "0.048741, 0.053696, 0.066834, 0.10100, 0.19388, 0.46093, 1.2371", \
+                        "0.059003, 0.063838, 0.076702, 0.11066, 0.20366, 0.47079, 1.2471", \
+                        "0.075424, 0.080459, 0.093469, 0.12723, 0.22001, 0.48722, 1.2637", \
+                        "0.097136, 0.10284, 0.11679, 0.15063, 0.24287, 0.50993, 1.2863", \
+                        "0.12313, 0.12957, 0.14558, 0.18081, 0.27136, 0.53730, 1.3132", \
+                        "0.14870, 0.15567, 0.17306, 0.21099, 0.29970, 0.56228, 1.3366");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.19389, 0.19862, 0.20985, 0.23392, 0.28329, 0.39206, 0.68046", \
-                        "0.19439, 0.19914, 0.21033, 0.23436, 0.28372, 0.39249, 0.68087", \
-                        "0.20179, 0.20651, 0.21769, 0.24169, 0.29102, 0.39979, 0.68798", \
-                        "0.22149, 0.22622, 0.23740, 0.26139, 0.31071, 0.41947, 0.70788", \
-                        "0.25208, 0.25679, 0.26795, 0.29195, 0.34127, 0.45005, 0.73842", \
-                        "0.29948, 0.30424, 0.31548, 0.33959, 0.38915, 0.49850, 0.78729", \
-                        "0.39354, 0.39841, 0.40998, 0.43485, 0.48587, 0.59720, 0.88733");
+                    values ("0.20359, 0.20842, 0.22005, 0.24558, 0.29917, 0.41995, 0.74373", \
+                        "0.20416, 0.20895, 0.22055, 0.24607, 0.29967, 0.42045, 0.74414", \
+                        "0.21121, 0.21598, 0.22756, 0.25304, 0.30661, 0.42739, 0.75116", \
+                        "0.22998, 0.23476, 0.24633, 0.27179, 0.32532, 0.44608, 0.76990", \
+                        "0.25916, 0.26395, 0.27551, 0.30094, 0.35442, 0.47519, 0.79892", \
+                        "0.30514, 0.30995, 0.32156, 0.34718, 0.40105, 0.52257, 0.84677", \
+                        "0.39850, 0.40351, 0.41555, 0.44206, 0.49767, 0.62141, 0.94717");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.015845, 0.020608, 0.034648, 0.075253, 0.19398, 0.54292, 1.5593", \
-                        "0.015880, 0.020638, 0.034665, 0.075198, 0.19397, 0.54280, 1.5593", \
-                        "0.016430, 0.021037, 0.034853, 0.075280, 0.19384, 0.54253, 1.5593", \
-                        "0.019881, 0.024235, 0.037015, 0.075889, 0.19391, 0.54294, 1.5590", \
-                        "0.025820, 0.030666, 0.042785, 0.078473, 0.19452, 0.54298, 1.5589", \
-                        "0.034560, 0.040029, 0.053304, 0.085309, 0.19553, 0.54346, 1.5591", \
-                        "0.045852, 0.051124, 0.065133, 0.095547, 0.19803, 0.54371, 1.5600");
+                    values ("0.020412, 0.025742, 0.041105, 0.085233, 0.21605, 0.60038, 1.7205", \
+                        "0.020419, 0.025785, 0.041180, 0.085177, 0.21610, 0.60040, 1.7203", \
+                        "0.020775, 0.026033, 0.041304, 0.085367, 0.21612, 0.60006, 1.7206", \
+                        "0.023641, 0.028677, 0.043252, 0.085907, 0.21612, 0.60039, 1.7202", \
+                        "0.029441, 0.034536, 0.048110, 0.088311, 0.21667, 0.60014, 1.7201", \
+                        "0.038475, 0.044105, 0.057745, 0.093945, 0.21728, 0.60104, 1.7204", \
+                        "0.050279, 0.055660, 0.069679, 0.10370, 0.21968, 0.60127, 1.7212");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027519, 0.030685, 0.038459, 0.056503, 0.10036, 0.22253, 0.60103", \
-                        "0.027562, 0.030729, 0.038434, 0.056544, 0.10038, 0.22250, 0.60120", \
-                        "0.027486, 0.030700, 0.038460, 0.056533, 0.10037, 0.22253, 0.60120", \
-                        "0.027557, 0.030708, 0.038464, 0.056520, 0.10040, 0.22253, 0.60102", \
-                        "0.027647, 0.030802, 0.038574, 0.056628, 0.10043, 0.22256, 0.60102", \
-                        "0.027888, 0.031037, 0.038832, 0.056979, 0.10102, 0.22349, 0.60131", \
-                        "0.029673, 0.032905, 0.040893, 0.059454, 0.10404, 0.22638, 0.60334");
+                    values ("0.031491, 0.034731, 0.043046, 0.063391, 0.11550, 0.26351, 0.71737", \
+                        "0.031432, 0.034716, 0.043056, 0.063387, 0.11549, 0.26349, 0.71753", \
+                        "0.031457, 0.034725, 0.043013, 0.063376, 0.11542, 0.26350, 0.71741", \
+                        "0.031378, 0.034676, 0.043007, 0.063333, 0.11548, 0.26346, 0.71736", \
+                        "0.031429, 0.034755, 0.043011, 0.063307, 0.11532, 0.26351, 0.71749", \
+                        "0.031866, 0.035118, 0.043465, 0.063924, 0.11623, 0.26452, 0.71769", \
+                        "0.034132, 0.037485, 0.046028, 0.066857, 0.11966, 0.26758, 0.72012");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044114;
-            rise_capacitance : 0.0044085;
-            fall_capacitance : 0.0044143;
+            capacitance : 0.0044521;
+            rise_capacitance : 0.0044532;
+            fall_capacitance : 0.0044510;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.27941;
+            max_capacitance : 0.24710;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.17464, 0.18553, 0.21093, 0.25709, 0.34562, 0.60019, 1.3434", \
-                        "0.18233, 0.19320, 0.21852, 0.26477, 0.35327, 0.60795, 1.3512", \
-                        "0.20069, 0.21158, 0.23693, 0.28303, 0.37154, 0.62622, 1.3694", \
-                        "0.24484, 0.25571, 0.28082, 0.32689, 0.41534, 0.67004, 1.4133", \
-                        "0.35339, 0.36418, 0.38910, 0.43483, 0.52320, 0.77777, 1.5210", \
-                        "0.62367, 0.63440, 0.65936, 0.70461, 0.79270, 1.0468, 1.7902", \
-                        "1.2689, 1.2791, 1.3028, 1.3466, 1.4339, 1.6873, 2.4299");
+                    values ("0.19776, 0.20827, 0.23289, 0.27888, 0.37448, 0.65104, 1.4575", \
+                        "0.20587, 0.21640, 0.24100, 0.28690, 0.38249, 0.65916, 1.4655", \
+                        "0.22470, 0.23519, 0.25984, 0.30567, 0.40124, 0.67791, 1.4843", \
+                        "0.26904, 0.27947, 0.30396, 0.34968, 0.44525, 0.72191, 1.5284", \
+                        "0.37534, 0.38577, 0.41011, 0.45549, 0.55101, 0.82764, 1.6342", \
+                        "0.63811, 0.64850, 0.67267, 0.71791, 0.81323, 1.0897, 1.8962", \
+                        "1.2736, 1.2835, 1.3070, 1.3509, 1.4454, 1.7209, 2.5271");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("1.7072, 1.7120, 1.7231, 1.7454, 1.7877, 1.8767, 2.1060", \
-                        "1.7118, 1.7166, 1.7277, 1.7499, 1.7923, 1.8814, 2.1105", \
-                        "1.7251, 1.7299, 1.7409, 1.7632, 1.8055, 1.8946, 2.1237", \
-                        "1.7636, 1.7685, 1.7797, 1.8017, 1.8441, 1.9329, 2.1625", \
-                        "1.8680, 1.8728, 1.8838, 1.9060, 1.9480, 2.0366, 2.2653", \
-                        "2.1224, 2.1272, 2.1383, 2.1605, 2.2027, 2.2912, 2.5200", \
-                        "2.7224, 2.7272, 2.7382, 2.7605, 2.8028, 2.8920, 3.1204");
+                    values ("1.5776, 1.5825, 1.5939, 1.6174, 1.6637, 1.7645, 2.0294", \
+                        "1.5823, 1.5870, 1.5986, 1.6223, 1.6685, 1.7693, 2.0342", \
+                        "1.5961, 1.6010, 1.6123, 1.6361, 1.6823, 1.7831, 2.0481", \
+                        "1.6355, 1.6403, 1.6518, 1.6753, 1.7215, 1.8222, 2.0873", \
+                        "1.7400, 1.7448, 1.7562, 1.7796, 1.8256, 1.9259, 2.1906", \
+                        "1.9943, 1.9991, 2.0105, 2.0341, 2.0802, 2.1807, 2.4448", \
+                        "2.5938, 2.5987, 2.6101, 2.6337, 2.6799, 2.7809, 3.0452");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.059633, 0.066795, 0.081564, 0.10611, 0.20673, 0.56869, 1.6338", \
-                        "0.059582, 0.066804, 0.081499, 0.10602, 0.20671, 0.56846, 1.6340", \
-                        "0.059447, 0.066619, 0.081380, 0.10597, 0.20644, 0.56863, 1.6336", \
-                        "0.059166, 0.066382, 0.080944, 0.10571, 0.20642, 0.56871, 1.6339", \
-                        "0.058383, 0.065598, 0.080210, 0.10510, 0.20659, 0.56877, 1.6337", \
-                        "0.057714, 0.064842, 0.079560, 0.10468, 0.20655, 0.56859, 1.6336", \
-                        "0.056906, 0.063468, 0.077357, 0.10319, 0.20646, 0.56846, 1.6340");
+                    values ("0.062391, 0.069291, 0.083443, 0.11175, 0.22909, 0.63069, 1.8080", \
+                        "0.062282, 0.069174, 0.083338, 0.11163, 0.22900, 0.63050, 1.8081", \
+                        "0.062179, 0.069038, 0.083240, 0.11161, 0.22907, 0.63060, 1.8080", \
+                        "0.062078, 0.068869, 0.082975, 0.11138, 0.22905, 0.63072, 1.8082", \
+                        "0.061400, 0.068204, 0.082350, 0.11089, 0.22885, 0.63069, 1.8082", \
+                        "0.060567, 0.067320, 0.081595, 0.11046, 0.22899, 0.63078, 1.8083", \
+                        "0.060041, 0.066235, 0.080112, 0.10987, 0.22885, 0.63073, 1.8084");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025165, 0.028088, 0.035143, 0.050103, 0.083804, 0.17671, 0.46493", \
-                        "0.025173, 0.028117, 0.035145, 0.050111, 0.083798, 0.17671, 0.46491", \
-                        "0.025184, 0.028134, 0.035159, 0.050107, 0.083857, 0.17668, 0.46486", \
-                        "0.025199, 0.028111, 0.035168, 0.050080, 0.083854, 0.17671, 0.46494", \
-                        "0.025219, 0.028144, 0.035206, 0.050137, 0.083877, 0.17671, 0.46490", \
-                        "0.025242, 0.028152, 0.035212, 0.050151, 0.083869, 0.17672, 0.46493", \
-                        "0.025255, 0.028186, 0.035212, 0.050127, 0.083863, 0.17670, 0.46490");
+                    values ("0.028222, 0.031235, 0.038680, 0.055405, 0.096273, 0.21269, 0.56879", \
+                        "0.028212, 0.031222, 0.038670, 0.055406, 0.096273, 0.21268, 0.56878", \
+                        "0.028223, 0.031267, 0.038704, 0.055412, 0.096301, 0.21275, 0.56875", \
+                        "0.028237, 0.031275, 0.038688, 0.055391, 0.096290, 0.21270, 0.56876", \
+                        "0.028246, 0.031238, 0.038689, 0.055427, 0.096301, 0.21275, 0.56876", \
+                        "0.028233, 0.031254, 0.038715, 0.055414, 0.096324, 0.21272, 0.56866", \
+                        "0.028256, 0.031277, 0.038703, 0.055426, 0.096324, 0.21272, 0.56864");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.058538, 0.059751, 0.064113, 0.078787, 0.12340, 0.25436, 0.63497", \
-                        "0.058413, 0.059618, 0.063995, 0.078672, 0.12328, 0.25424, 0.63485", \
-                        "0.058298, 0.059513, 0.063889, 0.078568, 0.12318, 0.25413, 0.63475", \
-                        "0.058581, 0.059803, 0.064194, 0.078857, 0.12346, 0.25440, 0.63502", \
-                        "0.061003, 0.062235, 0.066652, 0.081323, 0.12589, 0.25676, 0.63742", \
-                        "0.072151, 0.073394, 0.077828, 0.092491, 0.13691, 0.26759, 0.64825", \
-                        "0.10362, 0.10488, 0.10935, 0.12383, 0.16787, 0.29796, 0.67836");
+                    values ("0.054576, 0.055902, 0.060442, 0.075228, 0.11988, 0.25074, 0.63119", \
+                        "0.054445, 0.055776, 0.060326, 0.075103, 0.11976, 0.25062, 0.63107", \
+                        "0.054375, 0.055703, 0.060272, 0.075047, 0.11970, 0.25057, 0.63102", \
+                        "0.054690, 0.056033, 0.060582, 0.075355, 0.12000, 0.25086, 0.63134", \
+                        "0.056593, 0.057937, 0.062515, 0.077283, 0.12190, 0.25275, 0.63327", \
+                        "0.065388, 0.066747, 0.071330, 0.086121, 0.13065, 0.26139, 0.64197", \
+                        "0.092731, 0.094093, 0.098668, 0.11325, 0.15736, 0.28756, 0.66800");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.12615, 0.12418, 0.11878, 0.10357, 0.059202, -0.070890, -0.45076", \
-                        "0.12567, 0.12370, 0.11831, 0.10310, 0.058736, -0.071340, -0.45125", \
-                        "0.12485, 0.12287, 0.11748, 0.10227, 0.057905, -0.072185, -0.45204", \
-                        "0.12375, 0.12177, 0.11637, 0.10114, 0.056755, -0.073329, -0.45321", \
-                        "0.12266, 0.12067, 0.11528, 0.10004, 0.055648, -0.074485, -0.45437", \
-                        "0.12173, 0.11975, 0.11434, 0.099105, 0.054716, -0.075401, -0.45524", \
-                        "0.12093, 0.11895, 0.11355, 0.098310, 0.053937, -0.076128, -0.45595");
+                    values ("0.10924, 0.10733, 0.10201, 0.086825, 0.042439, -0.087745, -0.46767", \
+                        "0.10879, 0.10688, 0.10156, 0.086385, 0.042000, -0.088183, -0.46813", \
+                        "0.10804, 0.10613, 0.10081, 0.085640, 0.041261, -0.088921, -0.46884", \
+                        "0.10703, 0.10511, 0.099784, 0.084604, 0.040209, -0.089986, -0.46989", \
+                        "0.10599, 0.10407, 0.098745, 0.083551, 0.039156, -0.091064, -0.47098", \
+                        "0.10510, 0.10318, 0.097845, 0.082657, 0.038262, -0.091917, -0.47184", \
+                        "0.10435, 0.10244, 0.097096, 0.081909, 0.037518, -0.092638, -0.47257");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.17464, 0.18553, 0.21093, 0.25709, 0.34562, 0.60019, 1.3434", \
-                        "0.18233, 0.19320, 0.21852, 0.26477, 0.35327, 0.60795, 1.3512", \
-                        "0.20069, 0.21158, 0.23693, 0.28303, 0.37154, 0.62622, 1.3694", \
-                        "0.24484, 0.25571, 0.28082, 0.32689, 0.41534, 0.67004, 1.4133", \
-                        "0.35339, 0.36418, 0.38910, 0.43483, 0.52320, 0.77777, 1.5210", \
-                        "0.62367, 0.63440, 0.65936, 0.70461, 0.79270, 1.0468, 1.7902", \
-                        "1.2689, 1.2791, 1.3028, 1.3466, 1.4339, 1.6873, 2.4299");
+                    values ("0.19776, 0.20827, 0.23289, 0.27888, 0.37448, 0.65104, 1.4575", \
+                        "0.20587, 0.21640, 0.24100, 0.28690, 0.38249, 0.65916, 1.4655", \
+                        "0.22470, 0.23519, 0.25984, 0.30567, 0.40124, 0.67791, 1.4843", \
+                        "0.26904, 0.27947, 0.30396, 0.34968, 0.44525, 0.72191, 1.5284", \
+                        "0.37534, 0.38577, 0.41011, 0.45549, 0.55101, 0.82764, 1.6342", \
+                        "0.63811, 0.64850, 0.67267, 0.71791, 0.81323, 1.0897, 1.8962", \
+                        "1.2736, 1.2835, 1.3070, 1.3509, 1.4454, 1.7209, 2.5271");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("1.7072, 1.7120, 1.7231, 1.7454, 1.7877, 1.8767, 2.1060", \
-                        "1.7118, 1.7166, 1.7277, 1.7499, 1.7923, 1.8814, 2.1105", \
-                        "1.7251, 1.7299, 1.7409, 1.7632, 1.8055, 1.8946, 2.1237", \
-                        "1.7636, 1.7685, 1.7797, 1.8017, 1.8441, 1.9329, 2.1625", \
-                        "1.8680, 1.8728, 1.8838, 1.9060, 1.9480, 2.0366, 2.2653", \
-                        "2.1224, 2.1272, 2.1383, 2.1605, 2.2027, 2.2912, 2.5200", \
-                        "2.7224, 2.7272, 2.7382, 2.7605, 2.8028, 2.8920, 3.1204");
+                    values ("1.5776, 1.5825, 1.5939, 1.6174, 1.6637, 1.7645, 2.0294", \
+                        "1.5823, 1.5870, 1.5986, 1.6223, 1.6685, 1.7693, 2.0342", \
+                        "1.5961, 1.6010, 1.6123, 1.6361, 1.6823, 1.7831, 2.0481", \
+                        "1.6355, 1.6403, 1.6518, 1.6753, 1.7215, 1.8222, 2.0873", \
+                        "1.7400, 1.7448, 1.7562, 1.7796, 1.8256, 1.9259, 2.1906", \
+                        "1.9943, 1.9991, 2.0105, 2.0341, 2.0802, 2.1807, 2.4448", \
+                        "2.5938, 2.5987, 2.6101, 2.6337, 2.6799, 2.7809, 3.0452");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.059633, 0.066795, 0.081564, 0.10611, 0.20673, 0.56869, 1.6338", \
-                        "0.059582, 0.066804, 0.081499, 0.10602, 0.20671, 0.56846, 1.6340", \
-                        "0.059447, 0.066619, 0.081380, 0.10597, 0.20644, 0.56863, 1.6336", \
-                        "0.059166, 0.066382, 0.080944, 0.10571, 0.20642, 0.56871, 1.6339", \
-                        "0.058383, 0.065598, 0.080210, 0.10510, 0.20659, 0.56877, 1.6337", \
-                        "0.057714, 0.064842, 0.079560, 0.10468, 0.20655, 0.56859, 1.6336", \
-                        "0.056906, 0.063468, 0.077357, 0.10319, 0.20646, 0.56846, 1.6340");
+                    values ("0.062391, 0.069291, 0.083443, 0.11175, 0.22909, 0.63069, 1.8080", \
+                        "0.062282, 0.069174, 0.083338, 0.11163, 0.22900, 0.63050, 1.8081", \
+                        "0.062179, 0.069038, 0.083240, 0.11161, 0.22907, 0.63060, 1.8080", \
+                        "0.062078, 0.068869, 0.082975, 0.11138, 0.22905, 0.63072, 1.8082", \
+                        "0.061400, 0.068204, 0.082350, 0.11089, 0.22885, 0.63069, 1.8082", \
+                        "0.060567, 0.067320, 0.081595, 0.11046, 0.22899, 0.63078, 1.8083", \
+                        "0.060041, 0.066235, 0.080112, 0.10987, 0.22885, 0.63073, 1.8084");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025165, 0.028088, 0.035143, 0.050103, 0.083804, 0.17671, 0.46493", \
-                        "0.025173, 0.028117, 0.035145, 0.050111, 0.083798, 0.17671, 0.46491", \
-                        "0.025184, 0.028134, 0.035159, 0.050107, 0.083857, 0.17668, 0.46486", \
-                        "0.025199, 0.028111, 0.035168, 0.050080, 0.083854, 0.17671, 0.46494", \
-                        "0.025219, 0.028144, 0.035206, 0.050137, 0.083877, 0.17671, 0.46490", \
-                        "0.025242, 0.028152, 0.035212, 0.050151, 0.083869, 0.17672, 0.46493", \
-                        "0.025255, 0.028186, 0.035212, 0.050127, 0.083863, 0.17670, 0.46490");
+                    values ("0.028222, 0.031235, 0.038680, 0.055405, 0.096273, 0.21269, 0.56879", \
+                        "0.028212, 0.031222, 0.038670, 0.055406, 0.096273, 0.21268, 0.56878", \
+                        "0.028223, 0.031267, 0.038704, 0.055412, 0.096301, 0.21275, 0.56875", \
+                        "0.028237, 0.031275, 0.038688, 0.055391, 0.096290, 0.21270, 0.56876", \
+                        "0.028246, 0.031238, 0.038689, 0.055427, 0.096301, 0.21275, 0.56876", \
+                        "0.028233, 0.031254, 0.038715, 0.055414, 0.096324, 0.21272, 0.56866", \
+                        "0.028256, 0.031277, 0.038703, 0.055426, 0.096324, 0.21272, 0.56864");
                 }
             }
         }

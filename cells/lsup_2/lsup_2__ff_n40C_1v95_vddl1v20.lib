@@ -54,7 +54,7 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v20") {
         area : 47.546;
         cell_leakage_power : 0.038514;
         leakage_power () {
-            value : 0.047260;
+            value : 0.047261;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045326;
-            rise_capacitance : 0.0045284;
-            fall_capacitance : 0.0045367;
+            capacitance : 0.0045766;
+            rise_capacitance : 0.0045758;
+            fall_capacitance : 0.0045773;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.27943;
+            max_capacitance : 0.24720;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.069108, 0.074855, 0.088482, 0.12121, 0.21033, 0.46644, 1.2098", \
-                        "0.075988, 0.081734, 0.095361, 0.12808, 0.21717, 0.47332, 1.2167", \
-                        "0.092456, 0.098197, 0.11180, 0.14445, 0.23349, 0.48967, 1.2329", \
-                        "0.13276, 0.13845, 0.15193, 0.18435, 0.27320, 0.52941, 1.2729", \
-                        "0.22828, 0.23453, 0.24854, 0.28061, 0.36895, 0.62510, 1.3689", \
-                        "0.43084, 0.43905, 0.45709, 0.49172, 0.57894, 0.83432, 1.5781", \
-                        "0.86804, 0.87785, 0.89988, 0.93962, 1.0260, 1.2799, 2.0229");
+                    values ("0.079758, 0.085819, 0.10042, 0.13592, 0.23243, 0.50998, 1.3165", \
+                        "0.086785, 0.092838, 0.10744, 0.14293, 0.23942, 0.51701, 1.3235", \
+                        "0.10326, 0.10933, 0.12391, 0.15936, 0.25588, 0.53353, 1.3399", \
+                        "0.14317, 0.14918, 0.16365, 0.19889, 0.29527, 0.57308, 1.3796", \
+                        "0.23935, 0.24549, 0.25990, 0.29476, 0.39083, 0.66862, 1.4755", \
+                        "0.44324, 0.45119, 0.46885, 0.50496, 0.60010, 0.87742, 1.6844", \
+                        "0.87522, 0.88474, 0.90645, 0.94687, 1.0410, 1.3173, 2.1237");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.40410, 0.40889, 0.41994, 0.44214, 0.48446, 0.57381, 0.80373", \
-                        "0.40935, 0.41413, 0.42516, 0.44740, 0.48967, 0.57900, 0.80896", \
-                        "0.42485, 0.42964, 0.44065, 0.46286, 0.50515, 0.59449, 0.82440", \
-                        "0.46619, 0.47098, 0.48197, 0.50417, 0.54649, 0.63581, 0.86574", \
-                        "0.56732, 0.57208, 0.58307, 0.60525, 0.64744, 0.73678, 0.96665", \
-                        "0.80627, 0.81105, 0.82207, 0.84421, 0.88650, 0.97572, 1.2055", \
-                        "1.3613, 1.3661, 1.3771, 1.3992, 1.4415, 1.5308, 1.7605");
+                    values ("0.39758, 0.40248, 0.41392, 0.43757, 0.48394, 0.58509, 0.85044", \
+                        "0.40310, 0.40800, 0.41946, 0.44310, 0.48946, 0.59063, 0.85603", \
+                        "0.41882, 0.42366, 0.43513, 0.45877, 0.50513, 0.60630, 0.87161", \
+                        "0.45996, 0.46481, 0.47620, 0.49988, 0.54620, 0.64736, 0.91271", \
+                        "0.56067, 0.56552, 0.57692, 0.60051, 0.64681, 0.74789, 1.0132", \
+                        "0.79888, 0.80373, 0.81516, 0.83876, 0.88507, 0.98611, 1.2514", \
+                        "1.3488, 1.3537, 1.3651, 1.3887, 1.4350, 1.5361, 1.8012");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.023149, 0.027819, 0.040537, 0.079503, 0.20266, 0.56798, 1.6333", \
-                        "0.023146, 0.027826, 0.040561, 0.079486, 0.20263, 0.56803, 1.6335", \
-                        "0.023146, 0.027769, 0.040501, 0.079481, 0.20272, 0.56815, 1.6333", \
-                        "0.023051, 0.027757, 0.040441, 0.079348, 0.20269, 0.56799, 1.6332", \
-                        "0.027564, 0.031807, 0.042948, 0.079933, 0.20261, 0.56834, 1.6333", \
-                        "0.039147, 0.044296, 0.055329, 0.085631, 0.20293, 0.56842, 1.6336", \
-                        "0.052761, 0.058642, 0.070735, 0.095849, 0.20415, 0.56850, 1.6339");
+                    values ("0.027704, 0.032609, 0.046603, 0.089820, 0.22628, 0.63031, 1.8077", \
+                        "0.027659, 0.032609, 0.046599, 0.089839, 0.22625, 0.63030, 1.8076", \
+                        "0.027702, 0.032616, 0.046588, 0.089927, 0.22632, 0.63025, 1.8076", \
+                        "0.027622, 0.032453, 0.046508, 0.089843, 0.22609, 0.62999, 1.8079", \
+                        "0.030250, 0.034581, 0.047629, 0.090057, 0.22637, 0.63008, 1.8078", \
+                        "0.041294, 0.046166, 0.057991, 0.094095, 0.22642, 0.63035, 1.8076", \
+                        "0.055439, 0.061253, 0.073594, 0.10351, 0.22724, 0.63067, 1.8076");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024360, 0.027338, 0.034417, 0.049409, 0.083385, 0.17654, 0.46491", \
-                        "0.024354, 0.027338, 0.034417, 0.049417, 0.083400, 0.17655, 0.46493", \
-                        "0.024351, 0.027349, 0.034415, 0.049416, 0.083400, 0.17656, 0.46492", \
-                        "0.024353, 0.027351, 0.034415, 0.049435, 0.083398, 0.17654, 0.46492", \
-                        "0.024357, 0.027336, 0.034419, 0.049436, 0.083400, 0.17654, 0.46492", \
-                        "0.024358, 0.027343, 0.034419, 0.049437, 0.083402, 0.17654, 0.46492", \
-                        "0.024368, 0.027318, 0.034444, 0.049440, 0.083423, 0.17656, 0.46488");
+                    values ("0.027967, 0.030991, 0.038477, 0.055203, 0.096177, 0.21269, 0.56869", \
+                        "0.027965, 0.030987, 0.038480, 0.055180, 0.096178, 0.21264, 0.56880", \
+                        "0.027933, 0.031014, 0.038476, 0.055228, 0.096199, 0.21265, 0.56873", \
+                        "0.027914, 0.030986, 0.038463, 0.055183, 0.096181, 0.21276, 0.56882", \
+                        "0.027969, 0.031001, 0.038461, 0.055181, 0.096181, 0.21273, 0.56881", \
+                        "0.027935, 0.030976, 0.038461, 0.055183, 0.096184, 0.21275, 0.56878", \
+                        "0.027941, 0.030978, 0.038459, 0.055166, 0.096178, 0.21278, 0.56875");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.039695, 0.041460, 0.046785, 0.062565, 0.10811, 0.23922, 0.61963", \
-                        "0.039651, 0.041419, 0.046741, 0.062518, 0.10806, 0.23917, 0.61959", \
-                        "0.039791, 0.041556, 0.046880, 0.062631, 0.10813, 0.23927, 0.61970", \
-                        "0.041146, 0.042899, 0.048181, 0.063834, 0.10923, 0.24041, 0.62096", \
-                        "0.047304, 0.048988, 0.054130, 0.069536, 0.11472, 0.24589, 0.62659", \
-                        "0.062222, 0.063754, 0.068608, 0.083654, 0.12843, 0.25930, 0.64006", \
-                        "0.092700, 0.094053, 0.098593, 0.11322, 0.15741, 0.28765, 0.66818");
+                    values ("0.036325, 0.038110, 0.043462, 0.059240, 0.10464, 0.23557, 0.61589", \
+                        "0.036281, 0.038063, 0.043414, 0.059195, 0.10459, 0.23553, 0.61585", \
+                        "0.036423, 0.038206, 0.043552, 0.059308, 0.10470, 0.23567, 0.61600", \
+                        "0.037582, 0.039358, 0.044679, 0.060345, 0.10569, 0.23673, 0.61712", \
+                        "0.043010, 0.044726, 0.049912, 0.065380, 0.11057, 0.24167, 0.62219", \
+                        "0.056269, 0.057856, 0.062809, 0.077947, 0.12281, 0.25373, 0.63435", \
+                        "0.083085, 0.084501, 0.089160, 0.10386, 0.14815, 0.27853, 0.65906");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.058197, 0.056266, 0.050965, 0.035942, -0.0082425, -0.13839, -0.51844", \
-                        "0.057696, 0.055754, 0.050448, 0.035417, -0.0087732, -0.13891, -0.51895", \
-                        "0.057049, 0.055091, 0.049794, 0.034760, -0.0094441, -0.13961, -0.51967", \
-                        "0.056473, 0.054524, 0.049222, 0.034169, -0.010062, -0.14021, -0.52023", \
-                        "0.056043, 0.054085, 0.048778, 0.033739, -0.010500, -0.14066, -0.52068", \
-                        "0.055726, 0.053785, 0.048470, 0.033429, -0.010820, -0.14097, -0.52101", \
-                        "0.059222, 0.057287, 0.051964, 0.036895, -0.0073353, -0.13749, -0.51749");
+                    values ("0.052535, 0.050635, 0.045365, 0.030324, -0.013954, -0.14420, -0.52427", \
+                        "0.052108, 0.050210, 0.044945, 0.029900, -0.014389, -0.14462, -0.52469", \
+                        "0.051549, 0.049642, 0.044373, 0.029327, -0.014957, -0.14520, -0.52526", \
+                        "0.050999, 0.049097, 0.043813, 0.028770, -0.015536, -0.14577, -0.52584", \
+                        "0.050577, 0.048683, 0.043399, 0.028339, -0.015960, -0.14621, -0.52626", \
+                        "0.050274, 0.048367, 0.043094, 0.028028, -0.016290, -0.14652, -0.52659", \
+                        "0.053731, 0.051824, 0.046548, 0.031478, -0.012850, -0.14307, -0.52311");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.069108, 0.074855, 0.088482, 0.12121, 0.21033, 0.46644, 1.2098", \
-                        "0.075988, 0.081734, 0.095361, 0.12808, 0.21717, 0.47332, 1.2167", \
-                        "0.092456, 0.098197, 0.11180, 0.14445, 0.23349, 0.48967, 1.2329", \
-                        "0.13276, 0.13845, 0.15193, 0.18435, 0.27320, 0.52941, 1.2729", \
-                        "0.22828, 0.23453, 0.24854, 0.28061, 0.36895, 0.62510, 1.3689", \
-                        "0.43084, 0.43905, 0.45709, 0.49172, 0.57894, 0.83432, 1.5781", \
-                        "0.86804, 0.87785, 0.89988, 0.93962, 1.0260, 1.2799, 2.0229");
+                    values ("0.079758, 0.085819, 0.10042, 0.13592, 0.23243, 0.50998, 1.3165", \
+                        "0.086785, 0.092838, 0.10744, 0.14293, 0.23942, 0.51701, 1.3235", \
+                        "0.10326, 0.10933, 0.12391, 0.15936, 0.25588, 0.53353, 1.3399", \
+                        "0.14317, 0.14918, 0.16365, 0.19889, 0.29527, 0.57308, 1.3796", \
+                        "0.23935, 0.24549, 0.25990, 0.29476, 0.39083, 0.66862, 1.4755", \
+                        "0.44324, 0.45119, 0.46885, 0.50496, 0.60010, 0.87742, 1.6844", \
+                        "0.87522, 0.88474, 0.90645, 0.94687, 1.0410, 1.3173, 2.1237");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.40410, 0.40889, 0.41994, 0.44214, 0.48446, 0.57381, 0.80373", \
-                        "0.40935, 0.41413, 0.42516, 0.44740, 0.48967, 0.57900, 0.80896", \
-                        "0.42485, 0.42964, 0.44065, 0.46286, 0.50515, 0.59449, 0.82440", \
-                        "0.46619, 0.47098, 0.48197, 0.50417, 0.54649, 0.63581, 0.86574", \
-                        "0.56732, 0.57208, 0.58307, 0.60525, 0.64744, 0.73678, 0.96665", \
-                        "0.80627, 0.81105, 0.82207, 0.84421, 0.88650, 0.97572, 1.2055", \
-                        "1.3613, 1.3661, 1.3771, 1.3992, 1.4415, 1.5308, 1.7605");
+                    values ("0.39758, 0.40248, 0.41392, 0.43757, 0.48394, 0.58509, 0.85044", \
+                        "0.40310, 0.40800, 0.41946, 0.44310, 0.48946, 0.59063, 0.85603", \
+                        "0.41882, 0.42366, 0.43513, 0.45877, 0.50513, 0.60630, 0.87161", \
+                        "0.45996, 0.46481, 0.47620, 0.49988, 0.54620, 0.64736, 0.91271", \
+                        "0.56067, 0.56552, 0.57692, 0.60051, 0.64681, 0.74789, 1.0132", \
+                        "0.79888, 0.80373, 0.81516, 0.83876, 0.88507, 0.98611, 1.2514", \
+                        "1.3488, 1.3537, 1.3651, 1.3887, 1.4350, 1.5361, 1.8012");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.023149, 0.027819, 0.040537, 0.079503, 0.20266, 0.56798, 1.6333", \
-                        "0.023146, 0.027826, 0.040561, 0.079486, 0.20263, 0.56803, 1.6335", \
-                        "0.023146, 0.027769, 0.040501, 0.079481, 0.20272, 0.56815, 1.6333", \
-                        "0.023051, 0.027757, 0.040441, 0.079348, 0.20269, 0.56799, 1.6332", \
-                        "0.027564, 0.031807, 0.042948, 0.079933, 0.20261, 0.56834, 1.6333", \
-                        "0.039147, 0.044296, 0.055329, 0.085631, 0.20293, 0.56842, 1.6336", \
-                        "0.052761, 0.058642, 0.070735, 0.095849, 0.20415, 0.56850, 1.6339");
+                    values ("0.027704, 0.032609, 0.046603, 0.089820, 0.22628, 0.63031, 1.8077", \
+                        "0.027659, 0.032609, 0.046599, 0.089839, 0.22625, 0.63030, 1.8076", \
+                        "0.027702, 0.032616, 0.046588, 0.089927, 0.22632, 0.63025, 1.8076", \
+                        "0.027622, 0.032453, 0.046508, 0.089843, 0.22609, 0.62999, 1.8079", \
+                        "0.030250, 0.034581, 0.047629, 0.090057, 0.22637, 0.63008, 1.8078", \
+                        "0.041294, 0.046166, 0.057991, 0.094095, 0.22642, 0.63035, 1.8076", \
+                        "0.055439, 0.061253, 0.073594, 0.10351, 0.22724, 0.63067, 1.8076");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024360, 0.027338, 0.034417, 0.049409, 0.083385, 0.17654, 0.46491", \
-                        "0.024354, 0.027338, 0.034417, 0.049417, 0.083400, 0.17655, 0.46493", \
-                        "0.024351, 0.027349, 0.034415, 0.049416, 0.083400, 0.17656, 0.46492", \
-                        "0.024353, 0.027351, 0.034415, 0.049435, 0.083398, 0.17654, 0.46492", \
-                        "0.024357, 0.027336, 0.034419, 0.049436, 0.083400, 0.17654, 0.46492", \
-                        "0.024358, 0.027343, 0.034419, 0.049437, 0.083402, 0.17654, 0.46492", \
-                        "0.024368, 0.027318, 0.034444, 0.049440, 0.083423, 0.17656, 0.46488");
+                    values ("0.027967, 0.030991, 0.038477, 0.055203, 0.096177, 0.21269, 0.56869", \
+                        "0.027965, 0.030987, 0.038480, 0.055180, 0.096178, 0.21264, 0.56880", \
+                        "0.027933, 0.031014, 0.038476, 0.055228, 0.096199, 0.21265, 0.56873", \
+                        "0.027914, 0.030986, 0.038463, 0.055183, 0.096181, 0.21276, 0.56882", \
+                        "0.027969, 0.031001, 0.038461, 0.055181, 0.096181, 0.21273, 0.56881", \
+                        "0.027935, 0.030976, 0.038461, 0.055183, 0.096184, 0.21275, 0.56878", \
+                        "0.027941, 0.030978, 0.038459, 0.055166, 0.096178, 0.21278, 0.56875");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v40") {
         area : 47.546;
         cell_leakage_power : 0.039080;
         leakage_power () {
-            value : 0.047781;
+            value : 0.047782;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046365;
-            rise_capacitance : 0.0046367;
-            fall_capacitance : 0.0046362;
+            capacitance : 0.0046782;
+            rise_capacitance : 0.0046780;
+            fall_capacitance : 0.0046785;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.27948;
+            max_capacitance : 0.24714;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.048496, 0.053012, 0.064992, 0.097238, 0.18639, 0.44224, 1.1854", \
-                        "0.054599, 0.059116, 0.071080, 0.10329, 0.19243, 0.44835, 1.1915", \
-                        "0.069367, 0.073852, 0.085710, 0.11773, 0.20684, 0.46291, 1.2063", \
-                        "0.10385, 0.10842, 0.12015, 0.15180, 0.24075, 0.49705, 1.2405", \
-                        "0.17050, 0.17645, 0.18986, 0.22157, 0.30993, 0.56614, 1.3100", \
-                        "0.30238, 0.31027, 0.32757, 0.36145, 0.44890, 0.70452, 1.4483", \
-                        "0.58023, 0.58978, 0.61101, 0.64987, 0.73631, 0.99065, 1.7337");
+                    values ("0.056300, 0.061405, 0.074866, 0.10995, 0.20639, 0.48385, 1.2901", \
+                        "0.062436, 0.067540, 0.080994, 0.11605, 0.21249, 0.49000, 1.2962", \
+                        "0.077127, 0.082205, 0.095567, 0.13050, 0.22701, 0.50457, 1.3110", \
+                        "0.11198, 0.11700, 0.13016, 0.16483, 0.26131, 0.53911, 1.3457", \
+                        "0.18138, 0.18727, 0.20124, 0.23583, 0.33194, 0.60985, 1.4166", \
+                        "0.31585, 0.32342, 0.34032, 0.37596, 0.47135, 0.74888, 1.5558", \
+                        "0.58997, 0.59925, 0.62027, 0.65969, 0.75400, 1.0305, 1.8371");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.25643, 0.26122, 0.27226, 0.29446, 0.33673, 0.42602, 0.65591", \
-                        "0.26076, 0.26555, 0.27656, 0.29878, 0.34105, 0.43033, 0.66023", \
-                        "0.27504, 0.27983, 0.29081, 0.31302, 0.35525, 0.44454, 0.67440", \
-                        "0.31293, 0.31771, 0.32869, 0.35086, 0.39308, 0.48235, 0.71227", \
-                        "0.40477, 0.40954, 0.42052, 0.44267, 0.48491, 0.57417, 0.80409", \
-                        "0.60698, 0.61179, 0.62278, 0.64494, 0.68714, 0.77636, 1.0063", \
-                        "0.99408, 0.99889, 1.0099, 1.0321, 1.0744, 1.1638, 1.3936");
+                    values ("0.26282, 0.26767, 0.27912, 0.30276, 0.34909, 0.45022, 0.71554", \
+                        "0.26728, 0.27213, 0.28358, 0.30723, 0.35357, 0.45471, 0.72004", \
+                        "0.28133, 0.28617, 0.29758, 0.32121, 0.36754, 0.46866, 0.73399", \
+                        "0.31872, 0.32360, 0.33499, 0.35860, 0.40493, 0.50599, 0.77141", \
+                        "0.41001, 0.41484, 0.42626, 0.44984, 0.49613, 0.59725, 0.86262", \
+                        "0.60829, 0.61312, 0.62454, 0.64811, 0.69438, 0.79542, 1.0608", \
+                        "0.98570, 0.99057, 1.0020, 1.0256, 1.0720, 1.1733, 1.4387");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.016742, 0.021424, 0.035595, 0.077618, 0.20240, 0.56810, 1.6332", \
-                        "0.016746, 0.021430, 0.035598, 0.077712, 0.20237, 0.56812, 1.6331", \
-                        "0.016735, 0.021437, 0.035610, 0.077709, 0.20237, 0.56811, 1.6332", \
-                        "0.018458, 0.022674, 0.036109, 0.077690, 0.20240, 0.56793, 1.6331", \
-                        "0.025836, 0.029823, 0.041110, 0.079069, 0.20243, 0.56782, 1.6333", \
-                        "0.036862, 0.041885, 0.052823, 0.084175, 0.20279, 0.56815, 1.6336", \
-                        "0.050156, 0.055878, 0.067794, 0.093740, 0.20391, 0.56858, 1.6334");
+                    values ("0.021173, 0.026549, 0.042271, 0.088264, 0.22598, 0.63010, 1.8076", \
+                        "0.021174, 0.026548, 0.042217, 0.088307, 0.22603, 0.63001, 1.8077", \
+                        "0.021163, 0.026535, 0.042249, 0.088262, 0.22607, 0.63020, 1.8078", \
+                        "0.022077, 0.027162, 0.042532, 0.088247, 0.22587, 0.63018, 1.8077", \
+                        "0.028653, 0.033056, 0.046286, 0.089441, 0.22620, 0.63018, 1.8078", \
+                        "0.039166, 0.043828, 0.055617, 0.093041, 0.22626, 0.63034, 1.8078", \
+                        "0.052498, 0.058257, 0.070381, 0.10126, 0.22717, 0.63075, 1.8081");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024280, 0.027266, 0.034346, 0.049351, 0.083350, 0.17652, 0.46492", \
-                        "0.024280, 0.027276, 0.034367, 0.049364, 0.083356, 0.17655, 0.46492", \
-                        "0.024279, 0.027274, 0.034352, 0.049350, 0.083354, 0.17655, 0.46491", \
-                        "0.024278, 0.027275, 0.034371, 0.049349, 0.083360, 0.17655, 0.46492", \
-                        "0.024282, 0.027277, 0.034373, 0.049365, 0.083373, 0.17655, 0.46492", \
-                        "0.024270, 0.027274, 0.034343, 0.049376, 0.083371, 0.17654, 0.46492", \
-                        "0.024325, 0.027344, 0.034453, 0.049480, 0.083509, 0.17679, 0.46510");
+                    values ("0.027973, 0.031003, 0.038474, 0.055173, 0.096181, 0.21280, 0.56879", \
+                        "0.027949, 0.031010, 0.038472, 0.055200, 0.096197, 0.21275, 0.56881", \
+                        "0.027964, 0.030975, 0.038461, 0.055170, 0.096183, 0.21274, 0.56879", \
+                        "0.027938, 0.030998, 0.038457, 0.055169, 0.096197, 0.21274, 0.56867", \
+                        "0.027940, 0.030961, 0.038448, 0.055158, 0.096176, 0.21271, 0.56871", \
+                        "0.027896, 0.030921, 0.038411, 0.055134, 0.096187, 0.21269, 0.56873", \
+                        "0.027970, 0.031034, 0.038536, 0.055325, 0.096367, 0.21303, 0.56902");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.036334, 0.038231, 0.043802, 0.059822, 0.10535, 0.23631, 0.61662", \
-                        "0.036363, 0.038263, 0.043820, 0.059811, 0.10534, 0.23631, 0.61664", \
-                        "0.036683, 0.038585, 0.044080, 0.059970, 0.10548, 0.23654, 0.61693", \
-                        "0.038858, 0.040681, 0.046067, 0.061804, 0.10725, 0.23843, 0.61896", \
-                        "0.044790, 0.046505, 0.051695, 0.067174, 0.11242, 0.24360, 0.62429", \
-                        "0.057715, 0.059275, 0.064187, 0.079309, 0.12417, 0.25512, 0.63587", \
-                        "0.084578, 0.085955, 0.090559, 0.10526, 0.14957, 0.27996, 0.66052");
+                    values ("0.033031, 0.034927, 0.040489, 0.056430, 0.10176, 0.23257, 0.61282", \
+                        "0.033038, 0.034930, 0.040485, 0.056417, 0.10175, 0.23258, 0.61283", \
+                        "0.033358, 0.035240, 0.040749, 0.056621, 0.10199, 0.23287, 0.61315", \
+                        "0.035315, 0.037145, 0.042552, 0.058299, 0.10368, 0.23469, 0.61507", \
+                        "0.040770, 0.042511, 0.047747, 0.063265, 0.10851, 0.23961, 0.62011", \
+                        "0.052403, 0.054015, 0.059006, 0.074217, 0.11914, 0.25011, 0.63073", \
+                        "0.075987, 0.077445, 0.082157, 0.096964, 0.14136, 0.27188, 0.65244");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.053450, 0.051531, 0.046226, 0.031227, -0.012964, -0.14315, -0.52323", \
-                        "0.052701, 0.050762, 0.045462, 0.030464, -0.013749, -0.14393, -0.52399", \
-                        "0.051976, 0.050016, 0.044713, 0.029714, -0.014519, -0.14470, -0.52476", \
-                        "0.051405, 0.049464, 0.044157, 0.029141, -0.015091, -0.14530, -0.52533", \
-                        "0.051091, 0.049153, 0.043852, 0.028838, -0.015407, -0.14561, -0.52564", \
-                        "0.053357, 0.051424, 0.046117, 0.031085, -0.013157, -0.14336, -0.52338", \
-                        "0.058496, 0.056561, 0.051236, 0.036190, -0.0080682, -0.13824, -0.51825");
+                    values ("0.049113, 0.047216, 0.041956, 0.026928, -0.017366, -0.14764, -0.52771", \
+                        "0.048487, 0.046587, 0.041328, 0.026296, -0.018002, -0.14827, -0.52834", \
+                        "0.047810, 0.045899, 0.040632, 0.025602, -0.018713, -0.14898, -0.52904", \
+                        "0.047231, 0.045326, 0.040058, 0.025020, -0.019301, -0.14957, -0.52963", \
+                        "0.046962, 0.045060, 0.039785, 0.024746, -0.019588, -0.14985, -0.52991", \
+                        "0.048948, 0.047049, 0.041783, 0.026723, -0.017606, -0.14786, -0.52792", \
+                        "0.053319, 0.051425, 0.046140, 0.031073, -0.013266, -0.14351, -0.52355");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.048496, 0.053012, 0.064992, 0.097238, 0.18639, 0.44224, 1.1854", \
-                        "0.054599, 0.059116, 0.071080, 0.10329, 0.19243, 0.44835, 1.1915", \
-                        "0.069367, 0.073852, 0.085710, 0.11773, 0.20684, 0.46291, 1.2063", \
-                        "0.10385, 0.10842, 0.12015, 0.15180, 0.24075, 0.49705, 1.2405", \
-                        "0.17050, 0.17645, 0.18986, 0.22157, 0.30993, 0.56614, 1.3100", \
-                        "0.30238, 0.31027, 0.32757, 0.36145, 0.44890, 0.70452, 1.4483", \
-                        "0.58023, 0.58978, 0.61101, 0.64987, 0.73631, 0.99065, 1.7337");
+                    values ("0.056300, 0.061405, 0.074866, 0.10995, 0.20639, 0.48385, 1.2901", \
+                        "0.062436, 0.067540, 0.080994, 0.11605, 0.21249, 0.49000, 1.2962", \
+                        "0.077127, 0.082205, 0.095567, 0.13050, 0.22701, 0.50457, 1.3110", \
+                        "0.11198, 0.11700, 0.13016, 0.16483, 0.26131, 0.53911, 1.3457", \
+                        "0.18138, 0.18727, 0.20124, 0.23583, 0.33194, 0.60985, 1.4166", \
+                        "0.31585, 0.32342, 0.34032, 0.37596, 0.47135, 0.74888, 1.5558", \
+                        "0.58997, 0.59925, 0.62027, 0.65969, 0.75400, 1.0305, 1.8371");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.25643, 0.26122, 0.27226, 0.29446, 0.33673, 0.42602, 0.65591", \
-                        "0.26076, 0.26555, 0.27656, 0.29878, 0.34105, 0.43033, 0.66023", \
-                        "0.27504, 0.27983, 0.29081, 0.31302, 0.35525, 0.44454, 0.67440", \
-                        "0.31293, 0.31771, 0.32869, 0.35086, 0.39308, 0.48235, 0.71227", \
-                        "0.40477, 0.40954, 0.42052, 0.44267, 0.48491, 0.57417, 0.80409", \
-                        "0.60698, 0.61179, 0.62278, 0.64494, 0.68714, 0.77636, 1.0063", \
-                        "0.99408, 0.99889, 1.0099, 1.0321, 1.0744, 1.1638, 1.3936");
+                    values ("0.26282, 0.26767, 0.27912, 0.30276, 0.34909, 0.45022, 0.71554", \
+                        "0.26728, 0.27213, 0.28358, 0.30723, 0.35357, 0.45471, 0.72004", \
+                        "0.28133, 0.28617, 0.29758, 0.32121, 0.36754, 0.46866, 0.73399", \
+                        "0.31872, 0.32360, 0.33499, 0.35860, 0.40493, 0.50599, 0.77141", \
+                        "0.41001, 0.41484, 0.42626, 0.44984, 0.49613, 0.59725, 0.86262", \
+                        "0.60829, 0.61312, 0.62454, 0.64811, 0.69438, 0.79542, 1.0608", \
+                        "0.98570, 0.99057, 1.0020, 1.0256, 1.0720, 1.1733, 1.4387");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.016742, 0.021424, 0.035595, 0.077618, 0.20240, 0.56810, 1.6332", \
-                        "0.016746, 0.021430, 0.035598, 0.077712, 0.20237, 0.56812, 1.6331", \
-                        "0.016735, 0.021437, 0.035610, 0.077709, 0.20237, 0.56811, 1.6332", \
-                        "0.018458, 0.022674, 0.036109, 0.077690, 0.20240, 0.56793, 1.6331", \
-                        "0.025836, 0.029823, 0.041110, 0.079069, 0.20243, 0.56782, 1.6333", \
-                        "0.036862, 0.041885, 0.052823, 0.084175, 0.20279, 0.56815, 1.6336", \
-                        "0.050156, 0.055878, 0.067794, 0.093740, 0.20391, 0.56858, 1.6334");
+                    values ("0.021173, 0.026549, 0.042271, 0.088264, 0.22598, 0.63010, 1.8076", \
+                        "0.021174, 0.026548, 0.042217, 0.088307, 0.22603, 0.63001, 1.8077", \
+                        "0.021163, 0.026535, 0.042249, 0.088262, 0.22607, 0.63020, 1.8078", \
+                        "0.022077, 0.027162, 0.042532, 0.088247, 0.22587, 0.63018, 1.8077", \
+                        "0.028653, 0.033056, 0.046286, 0.089441, 0.22620, 0.63018, 1.8078", \
+                        "0.039166, 0.043828, 0.055617, 0.093041, 0.22626, 0.63034, 1.8078", \
+                        "0.052498, 0.058257, 0.070381, 0.10126, 0.22717, 0.63075, 1.8081");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024280, 0.027266, 0.034346, 0.049351, 0.083350, 0.17652, 0.46492", \
-                        "0.024280, 0.027276, 0.034367, 0.049364, 0.083356, 0.17655, 0.46492", \
-                        "0.024279, 0.027274, 0.034352, 0.049350, 0.083354, 0.17655, 0.46491", \
-                        "0.024278, 0.027275, 0.034371, 0.049349, 0.083360, 0.17655, 0.46492", \
-                        "0.024282, 0.027277, 0.034373, 0.049365, 0.083373, 0.17655, 0.46492", \
-                        "0.024270, 0.027274, 0.034343, 0.049376, 0.083371, 0.17654, 0.46492", \
-                        "0.024325, 0.027344, 0.034453, 0.049480, 0.083509, 0.17679, 0.46510");
+                    values ("0.027973, 0.031003, 0.038474, 0.055173, 0.096181, 0.21280, 0.56879", \
+                        "0.027949, 0.031010, 0.038472, 0.055200, 0.096197, 0.21275, 0.56881", \
+                        "0.027964, 0.030975, 0.038461, 0.055170, 0.096183, 0.21274, 0.56879", \
+                        "0.027938, 0.030998, 0.038457, 0.055169, 0.096197, 0.21274, 0.56867", \
+                        "0.027940, 0.030961, 0.038448, 0.055158, 0.096176, 0.21271, 0.56871", \
+                        "0.027896, 0.030921, 0.038411, 0.055134, 0.096187, 0.21269, 0.56873", \
+                        "0.027970, 0.031034, 0.038536, 0.055325, 0.096367, 0.21303, 0.56902");
                 }
             }
         }

@@ -52,13 +52,13 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v60") {
     }
     cell ("gatelabs__lsup_2") {
         area : 47.546;
-        cell_leakage_power : 0.039985;
+        cell_leakage_power : 0.039986;
         leakage_power () {
-            value : 0.048382;
+            value : 0.048383;
             when : "!A";
         }
         leakage_power () {
-            value : 0.031588;
+            value : 0.031589;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047146;
-            rise_capacitance : 0.0047199;
-            fall_capacitance : 0.0047094;
+            capacitance : 0.0047585;
+            rise_capacitance : 0.0047584;
+            fall_capacitance : 0.0047585;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.27948;
+            max_capacitance : 0.24712;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.039525, 0.043824, 0.055653, 0.087783, 0.17678, 0.43254, 1.1757", \
-                        "0.044997, 0.049285, 0.061055, 0.093097, 0.18214, 0.43800, 1.1811", \
-                        "0.058036, 0.062251, 0.073832, 0.10569, 0.19477, 0.45084, 1.1940", \
-                        "0.083582, 0.088049, 0.099682, 0.13121, 0.22015, 0.47636, 1.2200", \
-                        "0.12686, 0.13254, 0.14551, 0.17713, 0.26571, 0.52192, 1.2657", \
-                        "0.20550, 0.21310, 0.22972, 0.26305, 0.35069, 0.60654, 1.3503", \
-                        "0.36302, 0.37237, 0.39313, 0.43097, 0.51753, 0.77207, 1.5154");
+                    values ("0.046620, 0.051602, 0.064916, 0.099814, 0.19609, 0.47345, 1.2796", \
+                        "0.052090, 0.057057, 0.070314, 0.10517, 0.20151, 0.47890, 1.2852", \
+                        "0.065127, 0.070006, 0.083091, 0.11784, 0.21430, 0.49188, 1.2983", \
+                        "0.091526, 0.096508, 0.10960, 0.14413, 0.24061, 0.51843, 1.3250", \
+                        "0.13739, 0.14310, 0.15685, 0.19141, 0.28773, 0.56562, 1.3724", \
+                        "0.21940, 0.22672, 0.24306, 0.27837, 0.37392, 0.65173, 1.4586", \
+                        "0.37524, 0.38424, 0.40458, 0.44321, 0.53768, 0.81456, 1.6213");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.21225, 0.21704, 0.22809, 0.25030, 0.29255, 0.38183, 0.61176", \
-                        "0.21552, 0.22031, 0.23133, 0.25353, 0.29577, 0.38505, 0.61489", \
-                        "0.22818, 0.23296, 0.24396, 0.26613, 0.30836, 0.39763, 0.62752", \
-                        "0.26228, 0.26704, 0.27800, 0.30021, 0.34240, 0.43169, 0.66160", \
-                        "0.33909, 0.34386, 0.35485, 0.37701, 0.41922, 0.50850, 0.73841", \
-                        "0.47837, 0.48319, 0.49422, 0.51644, 0.55881, 0.64815, 0.87801", \
-                        "0.72595, 0.73071, 0.74175, 0.76392, 0.80620, 0.89557, 1.1259");
+                    values ("0.22188, 0.22676, 0.23822, 0.26188, 0.30821, 0.40933, 0.67472", \
+                        "0.22514, 0.23000, 0.24147, 0.26511, 0.31144, 0.41256, 0.67796", \
+                        "0.23736, 0.24220, 0.25362, 0.27723, 0.32355, 0.42468, 0.69004", \
+                        "0.27095, 0.27580, 0.28717, 0.31081, 0.35711, 0.45821, 0.72364", \
+                        "0.34618, 0.35104, 0.36246, 0.38604, 0.43232, 0.53347, 0.79886", \
+                        "0.48148, 0.48635, 0.49782, 0.52150, 0.56793, 0.66911, 0.93440", \
+                        "0.72097, 0.72584, 0.73726, 0.76091, 0.80727, 0.90860, 1.1745");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.014898, 0.019826, 0.034595, 0.077165, 0.20212, 0.56796, 1.6332", \
-                        "0.014884, 0.019854, 0.034598, 0.077179, 0.20228, 0.56805, 1.6332", \
-                        "0.015033, 0.019939, 0.034616, 0.077227, 0.20222, 0.56771, 1.6331", \
-                        "0.017684, 0.022061, 0.035571, 0.077348, 0.20213, 0.56788, 1.6333", \
-                        "0.024279, 0.028310, 0.039888, 0.078620, 0.20244, 0.56813, 1.6332", \
-                        "0.035066, 0.039838, 0.050592, 0.082934, 0.20273, 0.56826, 1.6329", \
-                        "0.048057, 0.053759, 0.065295, 0.092023, 0.20375, 0.56840, 1.6336");
+                    values ("0.019572, 0.025155, 0.041215, 0.087780, 0.22600, 0.62986, 1.8077", \
+                        "0.019525, 0.025135, 0.041224, 0.087866, 0.22594, 0.62996, 1.8077", \
+                        "0.019590, 0.025173, 0.041267, 0.087859, 0.22594, 0.63009, 1.8076", \
+                        "0.021492, 0.026695, 0.042085, 0.087973, 0.22602, 0.63010, 1.8075", \
+                        "0.027435, 0.031808, 0.045410, 0.089098, 0.22622, 0.63003, 1.8074", \
+                        "0.037526, 0.042120, 0.053789, 0.092107, 0.22658, 0.63049, 1.8078", \
+                        "0.050116, 0.055793, 0.067628, 0.099655, 0.22696, 0.63098, 1.8081");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024280, 0.027254, 0.034349, 0.049350, 0.083340, 0.17654, 0.46492", \
-                        "0.024278, 0.027241, 0.034327, 0.049355, 0.083346, 0.17654, 0.46491", \
-                        "0.024266, 0.027252, 0.034350, 0.049332, 0.083352, 0.17651, 0.46492", \
-                        "0.024255, 0.027255, 0.034350, 0.049324, 0.083355, 0.17652, 0.46492", \
-                        "0.024257, 0.027249, 0.034345, 0.049325, 0.083355, 0.17652, 0.46492", \
-                        "0.024366, 0.027409, 0.034533, 0.049595, 0.083621, 0.17665, 0.46492", \
-                        "0.024340, 0.027320, 0.034429, 0.049452, 0.083511, 0.17682, 0.46555");
+                    values ("0.027974, 0.030974, 0.038457, 0.055164, 0.096189, 0.21281, 0.56873", \
+                        "0.027964, 0.031007, 0.038467, 0.055163, 0.096195, 0.21274, 0.56877", \
+                        "0.027939, 0.030971, 0.038463, 0.055163, 0.096197, 0.21270, 0.56872", \
+                        "0.027946, 0.030956, 0.038454, 0.055145, 0.096184, 0.21272, 0.56879", \
+                        "0.027871, 0.030960, 0.038419, 0.055138, 0.096176, 0.21280, 0.56881", \
+                        "0.028112, 0.031136, 0.038662, 0.055444, 0.096479, 0.21278, 0.56872", \
+                        "0.028030, 0.031058, 0.038564, 0.055320, 0.096449, 0.21318, 0.56955");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.035016, 0.036987, 0.042657, 0.058741, 0.10419, 0.23506, 0.61533", \
-                        "0.035076, 0.037046, 0.042681, 0.058710, 0.10417, 0.23507, 0.61538", \
-                        "0.035495, 0.037407, 0.042952, 0.058877, 0.10438, 0.23542, 0.61577", \
-                        "0.037583, 0.039425, 0.044844, 0.060617, 0.10608, 0.23724, 0.61772", \
-                        "0.042689, 0.044429, 0.049657, 0.065205, 0.11048, 0.24168, 0.62233", \
-                        "0.054028, 0.055619, 0.060580, 0.075780, 0.12070, 0.25171, 0.63247", \
-                        "0.078082, 0.079506, 0.084142, 0.098930, 0.14332, 0.27382, 0.65444");
+                    values ("0.031712, 0.033666, 0.039312, 0.055267, 0.10050, 0.23126, 0.61148", \
+                        "0.031750, 0.033699, 0.039320, 0.055258, 0.10052, 0.23129, 0.61152", \
+                        "0.032176, 0.034081, 0.039620, 0.055511, 0.10086, 0.23172, 0.61199", \
+                        "0.034130, 0.035978, 0.041405, 0.057178, 0.10257, 0.23356, 0.61391", \
+                        "0.038858, 0.040616, 0.045890, 0.061459, 0.10674, 0.23782, 0.61830", \
+                        "0.049191, 0.050826, 0.055866, 0.071127, 0.11611, 0.24712, 0.62773", \
+                        "0.070416, 0.071906, 0.076674, 0.091536, 0.13606, 0.26667, 0.64726");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.054534, 0.052605, 0.047317, 0.032328, -0.011869, -0.14208, -0.52209", \
-                        "0.053537, 0.051601, 0.046302, 0.031309, -0.012910, -0.14313, -0.52317", \
-                        "0.052700, 0.050781, 0.045462, 0.030447, -0.013779, -0.14398, -0.52402", \
-                        "0.052108, 0.050166, 0.044865, 0.029856, -0.014391, -0.14460, -0.52463", \
-                        "0.052814, 0.050876, 0.045581, 0.030545, -0.013699, -0.14391, -0.52393", \
-                        "0.054975, 0.053041, 0.047723, 0.032691, -0.011574, -0.14178, -0.52179", \
-                        "0.059463, 0.057529, 0.052200, 0.037165, -0.0071021, -0.13729, -0.51731");
+                    values ("0.050531, 0.048626, 0.043368, 0.028353, -0.015946, -0.14623, -0.52630", \
+                        "0.049667, 0.047766, 0.042510, 0.027489, -0.016818, -0.14710, -0.52716", \
+                        "0.048844, 0.046938, 0.041673, 0.026638, -0.017684, -0.14796, -0.52802", \
+                        "0.048236, 0.046335, 0.041062, 0.026027, -0.018307, -0.14858, -0.52864", \
+                        "0.048852, 0.046949, 0.041682, 0.026642, -0.017699, -0.14796, -0.52801", \
+                        "0.050656, 0.048745, 0.043470, 0.028410, -0.015938, -0.14621, -0.52623", \
+                        "0.054458, 0.052561, 0.047274, 0.032204, -0.012149, -0.14239, -0.52244");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.039525, 0.043824, 0.055653, 0.087783, 0.17678, 0.43254, 1.1757", \
-                        "0.044997, 0.049285, 0.061055, 0.093097, 0.18214, 0.43800, 1.1811", \
-                        "0.058036, 0.062251, 0.073832, 0.10569, 0.19477, 0.45084, 1.1940", \
-                        "0.083582, 0.088049, 0.099682, 0.13121, 0.22015, 0.47636, 1.2200", \
-                        "0.12686, 0.13254, 0.14551, 0.17713, 0.26571, 0.52192, 1.2657", \
-                        "0.20550, 0.21310, 0.22972, 0.26305, 0.35069, 0.60654, 1.3503", \
-                        "0.36302, 0.37237, 0.39313, 0.43097, 0.51753, 0.77207, 1.5154");
+                    values ("0.046620, 0.051602, 0.064916, 0.099814, 0.19609, 0.47345, 1.2796", \
+                        "0.052090, 0.057057, 0.070314, 0.10517, 0.20151, 0.47890, 1.2852", \
+                        "0.065127, 0.070006, 0.083091, 0.11784, 0.21430, 0.49188, 1.2983", \
+                        "0.091526, 0.096508, 0.10960, 0.14413, 0.24061, 0.51843, 1.3250", \
+                        "0.13739, 0.14310, 0.15685, 0.19141, 0.28773, 0.56562, 1.3724", \
+                        "0.21940, 0.22672, 0.24306, 0.27837, 0.37392, 0.65173, 1.4586", \
+                        "0.37524, 0.38424, 0.40458, 0.44321, 0.53768, 0.81456, 1.6213");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.21225, 0.21704, 0.22809, 0.25030, 0.29255, 0.38183, 0.61176", \
-                        "0.21552, 0.22031, 0.23133, 0.25353, 0.29577, 0.38505, 0.61489", \
-                        "0.22818, 0.23296, 0.24396, 0.26613, 0.30836, 0.39763, 0.62752", \
-                        "0.26228, 0.26704, 0.27800, 0.30021, 0.34240, 0.43169, 0.66160", \
-                        "0.33909, 0.34386, 0.35485, 0.37701, 0.41922, 0.50850, 0.73841", \
-                        "0.47837, 0.48319, 0.49422, 0.51644, 0.55881, 0.64815, 0.87801", \
-                        "0.72595, 0.73071, 0.74175, 0.76392, 0.80620, 0.89557, 1.1259");
+                    values ("0.22188, 0.22676, 0.23822, 0.26188, 0.30821, 0.40933, 0.67472", \
+                        "0.22514, 0.23000, 0.24147, 0.26511, 0.31144, 0.41256, 0.67796", \
+                        "0.23736, 0.24220, 0.25362, 0.27723, 0.32355, 0.42468, 0.69004", \
+                        "0.27095, 0.27580, 0.28717, 0.31081, 0.35711, 0.45821, 0.72364", \
+                        "0.34618, 0.35104, 0.36246, 0.38604, 0.43232, 0.53347, 0.79886", \
+                        "0.48148, 0.48635, 0.49782, 0.52150, 0.56793, 0.66911, 0.93440", \
+                        "0.72097, 0.72584, 0.73726, 0.76091, 0.80727, 0.90860, 1.1745");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.014898, 0.019826, 0.034595, 0.077165, 0.20212, 0.56796, 1.6332", \
-                        "0.014884, 0.019854, 0.034598, 0.077179, 0.20228, 0.56805, 1.6332", \
-                        "0.015033, 0.019939, 0.034616, 0.077227, 0.20222, 0.56771, 1.6331", \
-                        "0.017684, 0.022061, 0.035571, 0.077348, 0.20213, 0.56788, 1.6333", \
-                        "0.024279, 0.028310, 0.039888, 0.078620, 0.20244, 0.56813, 1.6332", \
-                        "0.035066, 0.039838, 0.050592, 0.082934, 0.20273, 0.56826, 1.6329", \
-                        "0.048057, 0.053759, 0.065295, 0.092023, 0.20375, 0.56840, 1.6336");
+                    values ("0.019572, 0.025155, 0.041215, 0.087780, 0.22600, 0.62986, 1.8077", \
+                        "0.019525, 0.025135, 0.041224, 0.087866, 0.22594, 0.62996, 1.8077", \
+                        "0.019590, 0.025173, 0.041267, 0.087859, 0.22594, 0.63009, 1.8076", \
+                        "0.021492, 0.026695, 0.042085, 0.087973, 0.22602, 0.63010, 1.8075", \
+                        "0.027435, 0.031808, 0.045410, 0.089098, 0.22622, 0.63003, 1.8074", \
+                        "0.037526, 0.042120, 0.053789, 0.092107, 0.22658, 0.63049, 1.8078", \
+                        "0.050116, 0.055793, 0.067628, 0.099655, 0.22696, 0.63098, 1.8081");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024280, 0.027254, 0.034349, 0.049350, 0.083340, 0.17654, 0.46492", \
-                        "0.024278, 0.027241, 0.034327, 0.049355, 0.083346, 0.17654, 0.46491", \
-                        "0.024266, 0.027252, 0.034350, 0.049332, 0.083352, 0.17651, 0.46492", \
-                        "0.024255, 0.027255, 0.034350, 0.049324, 0.083355, 0.17652, 0.46492", \
-                        "0.024257, 0.027249, 0.034345, 0.049325, 0.083355, 0.17652, 0.46492", \
-                        "0.024366, 0.027409, 0.034533, 0.049595, 0.083621, 0.17665, 0.46492", \
-                        "0.024340, 0.027320, 0.034429, 0.049452, 0.083511, 0.17682, 0.46555");
+                    values ("0.027974, 0.030974, 0.038457, 0.055164, 0.096189, 0.21281, 0.56873", \
+                        "0.027964, 0.031007, 0.038467, 0.055163, 0.096195, 0.21274, 0.56877", \
+                        "0.027939, 0.030971, 0.038463, 0.055163, 0.096197, 0.21270, 0.56872", \
+                        "0.027946, 0.030956, 0.038454, 0.055145, 0.096184, 0.21272, 0.56879", \
+                        "0.027871, 0.030960, 0.038419, 0.055138, 0.096176, 0.21280, 0.56881", \
+                        "0.028112, 0.031136, 0.038662, 0.055444, 0.096479, 0.21278, 0.56872", \
+                        "0.028030, 0.031058, 0.038564, 0.055320, 0.096449, 0.21318, 0.56955");
                 }
             }
         }

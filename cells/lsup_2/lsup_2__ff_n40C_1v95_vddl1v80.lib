@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047800;
-            rise_capacitance : 0.0047801;
-            fall_capacitance : 0.0047799;
+            capacitance : 0.0048229;
+            rise_capacitance : 0.0048229;
+            fall_capacitance : 0.0048229;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.27945;
+            max_capacitance : 0.24712;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.034613, 0.038890, 0.050681, 0.082722, 0.17160, 0.42729, 1.1703", \
-                        "0.039541, 0.043766, 0.055456, 0.087391, 0.17633, 0.43216, 1.1752", \
-                        "0.050372, 0.054514, 0.065981, 0.097753, 0.18680, 0.44281, 1.1861", \
-                        "0.067651, 0.072032, 0.083604, 0.11521, 0.20413, 0.46042, 1.2038", \
-                        "0.092689, 0.098131, 0.11076, 0.14232, 0.23099, 0.48732, 1.2310", \
-                        "0.12946, 0.13682, 0.15292, 0.18585, 0.27364, 0.52969, 1.2735", \
-                        "0.19151, 0.20067, 0.22089, 0.25802, 0.34468, 0.59955, 1.3431");
+                    values ("0.041623, 0.046583, 0.059835, 0.094572, 0.19071, 0.46801, 1.2742", \
+                        "0.046508, 0.051432, 0.064599, 0.099320, 0.19553, 0.47291, 1.2791", \
+                        "0.057382, 0.062213, 0.075202, 0.10987, 0.20628, 0.48384, 1.2902", \
+                        "0.075436, 0.080381, 0.093459, 0.12808, 0.22456, 0.50233, 1.3088", \
+                        "0.10283, 0.10840, 0.12199, 0.15655, 0.25301, 0.53089, 1.3376", \
+                        "0.14350, 0.15068, 0.16663, 0.20174, 0.29743, 0.57536, 1.3822", \
+                        "0.20705, 0.21584, 0.23562, 0.27355, 0.36812, 0.64510, 1.4522");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.19269, 0.19749, 0.20854, 0.23077, 0.27302, 0.36229, 0.59220", \
-                        "0.19496, 0.19974, 0.21076, 0.23296, 0.27520, 0.36447, 0.59440", \
-                        "0.20606, 0.21084, 0.22184, 0.24400, 0.28622, 0.37549, 0.60539", \
-                        "0.23588, 0.24064, 0.25162, 0.27380, 0.31600, 0.40526, 0.63518", \
-                        "0.29190, 0.29668, 0.30766, 0.32982, 0.37201, 0.46130, 0.69113", \
-                        "0.38468, 0.38946, 0.40051, 0.42276, 0.46517, 0.55481, 0.78483", \
-                        "0.54570, 0.55050, 0.56151, 0.58369, 0.62597, 0.71543, 0.94581");
+                    values ("0.20381, 0.20869, 0.22016, 0.24382, 0.29017, 0.39129, 0.65663", \
+                        "0.20592, 0.21077, 0.22222, 0.24587, 0.29220, 0.39334, 0.65874", \
+                        "0.21644, 0.22130, 0.23272, 0.25632, 0.30262, 0.40375, 0.66904", \
+                        "0.24570, 0.25053, 0.26194, 0.28554, 0.33182, 0.43295, 0.69834", \
+                        "0.30005, 0.30490, 0.31630, 0.33986, 0.38613, 0.48725, 0.75251", \
+                        "0.38988, 0.39476, 0.40622, 0.42994, 0.47645, 0.57808, 0.84349", \
+                        "0.54653, 0.55136, 0.56283, 0.58650, 0.63294, 0.73436, 1.0004");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.014193, 0.019280, 0.034201, 0.076936, 0.20217, 0.56800, 1.6333", \
-                        "0.014224, 0.019297, 0.034215, 0.076972, 0.20215, 0.56772, 1.6331", \
-                        "0.014596, 0.019537, 0.034257, 0.076952, 0.20215, 0.56784, 1.6330", \
-                        "0.017046, 0.021461, 0.035291, 0.077269, 0.20213, 0.56799, 1.6330", \
-                        "0.022992, 0.027010, 0.038978, 0.078318, 0.20248, 0.56806, 1.6333", \
-                        "0.033341, 0.038083, 0.048613, 0.082227, 0.20281, 0.56842, 1.6333", \
-                        "0.046442, 0.051984, 0.063317, 0.090640, 0.20359, 0.56817, 1.6338");
+                    values ("0.018991, 0.024593, 0.040823, 0.087594, 0.22558, 0.62985, 1.8074", \
+                        "0.018956, 0.024600, 0.040838, 0.087594, 0.22569, 0.62986, 1.8077", \
+                        "0.019208, 0.024772, 0.040904, 0.087558, 0.22587, 0.62978, 1.8072", \
+                        "0.021114, 0.026348, 0.041959, 0.088013, 0.22590, 0.63012, 1.8075", \
+                        "0.026323, 0.030797, 0.044675, 0.089032, 0.22631, 0.62979, 1.8077", \
+                        "0.036299, 0.040672, 0.052416, 0.091542, 0.22658, 0.63038, 1.8075", \
+                        "0.048282, 0.053623, 0.065527, 0.098268, 0.22697, 0.63085, 1.8082");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024244, 0.027243, 0.034335, 0.049326, 0.083343, 0.17653, 0.46492", \
-                        "0.024245, 0.027238, 0.034335, 0.049301, 0.083331, 0.17650, 0.46493", \
-                        "0.024257, 0.027211, 0.034338, 0.049333, 0.083310, 0.17649, 0.46488", \
-                        "0.024255, 0.027239, 0.034323, 0.049303, 0.083352, 0.17652, 0.46492", \
-                        "0.024245, 0.027241, 0.034337, 0.049330, 0.083347, 0.17651, 0.46490", \
-                        "0.024411, 0.027410, 0.034539, 0.049626, 0.083771, 0.17708, 0.46503", \
-                        "0.024324, 0.027321, 0.034428, 0.049466, 0.083540, 0.17688, 0.46579");
+                    values ("0.027969, 0.031005, 0.038476, 0.055177, 0.096208, 0.21276, 0.56881", \
+                        "0.027946, 0.030975, 0.038459, 0.055168, 0.096187, 0.21275, 0.56875", \
+                        "0.027957, 0.030992, 0.038455, 0.055149, 0.096226, 0.21274, 0.56873", \
+                        "0.027931, 0.030951, 0.038431, 0.055154, 0.096183, 0.21270, 0.56873", \
+                        "0.027863, 0.030897, 0.038372, 0.055094, 0.096139, 0.21268, 0.56866", \
+                        "0.028155, 0.031208, 0.038707, 0.055512, 0.096717, 0.21327, 0.56883", \
+                        "0.028081, 0.031113, 0.038625, 0.055416, 0.096524, 0.21330, 0.56989");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.034267, 0.036283, 0.042014, 0.058096, 0.10348, 0.23428, 0.61454", \
-                        "0.034308, 0.036299, 0.041965, 0.057988, 0.10344, 0.23432, 0.61460", \
-                        "0.034674, 0.036607, 0.042166, 0.058112, 0.10362, 0.23464, 0.61500", \
-                        "0.036456, 0.038316, 0.043749, 0.059541, 0.10502, 0.23618, 0.61662", \
-                        "0.040988, 0.042742, 0.048016, 0.063583, 0.10890, 0.24010, 0.62073", \
-                        "0.051202, 0.052816, 0.057834, 0.073098, 0.11810, 0.24914, 0.62990", \
-                        "0.073587, 0.075018, 0.079710, 0.094523, 0.13901, 0.26957, 0.65024");
+                    values ("0.030957, 0.032952, 0.038639, 0.054566, 0.099742, 0.23046, 0.61066", \
+                        "0.030987, 0.032955, 0.038601, 0.054523, 0.099750, 0.23050, 0.61071", \
+                        "0.031384, 0.033307, 0.038862, 0.054761, 0.10010, 0.23094, 0.61120", \
+                        "0.033060, 0.034922, 0.040362, 0.056154, 0.10154, 0.23252, 0.61286", \
+                        "0.037276, 0.039051, 0.044339, 0.059937, 0.10524, 0.23632, 0.61678", \
+                        "0.046736, 0.048395, 0.053469, 0.068785, 0.11382, 0.24486, 0.62545", \
+                        "0.066949, 0.068457, 0.073268, 0.088185, 0.13275, 0.26343, 0.64404");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.057181, 0.055253, 0.049970, 0.034986, -0.0092099, -0.13946, -0.51953", \
-                        "0.055953, 0.054018, 0.048728, 0.033738, -0.010492, -0.14071, -0.52072", \
-                        "0.055040, 0.053101, 0.047805, 0.032793, -0.011460, -0.14167, -0.52170", \
-                        "0.054772, 0.052824, 0.047532, 0.032514, -0.011738, -0.14196, -0.52198", \
-                        "0.055614, 0.053698, 0.048407, 0.033374, -0.010888, -0.14111, -0.52111", \
-                        "0.057740, 0.055794, 0.050488, 0.035443, -0.0088295, -0.13904, -0.51903", \
-                        "0.062105, 0.060178, 0.054853, 0.039797, -0.0044859, -0.13469, -0.51467");
+                    values ("0.053310, 0.051421, 0.046163, 0.031156, -0.013153, -0.14344, -0.52350", \
+                        "0.052225, 0.050328, 0.045068, 0.030049, -0.014264, -0.14455, -0.52461", \
+                        "0.051273, 0.049366, 0.044098, 0.029060, -0.015269, -0.14555, -0.52560", \
+                        "0.050982, 0.049077, 0.043807, 0.028771, -0.015574, -0.14585, -0.52590", \
+                        "0.051650, 0.049754, 0.044502, 0.029446, -0.014892, -0.14517, -0.52521", \
+                        "0.053431, 0.051532, 0.046246, 0.031179, -0.013178, -0.14344, -0.52347", \
+                        "0.057215, 0.055316, 0.050028, 0.034958, -0.0094027, -0.13968, -0.51969");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ff_n40C_1v95_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.034613, 0.038890, 0.050681, 0.082722, 0.17160, 0.42729, 1.1703", \
-                        "0.039541, 0.043766, 0.055456, 0.087391, 0.17633, 0.43216, 1.1752", \
-                        "0.050372, 0.054514, 0.065981, 0.097753, 0.18680, 0.44281, 1.1861", \
-                        "0.067651, 0.072032, 0.083604, 0.11521, 0.20413, 0.46042, 1.2038", \
-                        "0.092689, 0.098131, 0.11076, 0.14232, 0.23099, 0.48732, 1.2310", \
-                        "0.12946, 0.13682, 0.15292, 0.18585, 0.27364, 0.52969, 1.2735", \
-                        "0.19151, 0.20067, 0.22089, 0.25802, 0.34468, 0.59955, 1.3431");
+                    values ("0.041623, 0.046583, 0.059835, 0.094572, 0.19071, 0.46801, 1.2742", \
+                        "0.046508, 0.051432, 0.064599, 0.099320, 0.19553, 0.47291, 1.2791", \
+                        "0.057382, 0.062213, 0.075202, 0.10987, 0.20628, 0.48384, 1.2902", \
+                        "0.075436, 0.080381, 0.093459, 0.12808, 0.22456, 0.50233, 1.3088", \
+                        "0.10283, 0.10840, 0.12199, 0.15655, 0.25301, 0.53089, 1.3376", \
+                        "0.14350, 0.15068, 0.16663, 0.20174, 0.29743, 0.57536, 1.3822", \
+                        "0.20705, 0.21584, 0.23562, 0.27355, 0.36812, 0.64510, 1.4522");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.19269, 0.19749, 0.20854, 0.23077, 0.27302, 0.36229, 0.59220", \
-                        "0.19496, 0.19974, 0.21076, 0.23296, 0.27520, 0.36447, 0.59440", \
-                        "0.20606, 0.21084, 0.22184, 0.24400, 0.28622, 0.37549, 0.60539", \
-                        "0.23588, 0.24064, 0.25162, 0.27380, 0.31600, 0.40526, 0.63518", \
-                        "0.29190, 0.29668, 0.30766, 0.32982, 0.37201, 0.46130, 0.69113", \
-                        "0.38468, 0.38946, 0.40051, 0.42276, 0.46517, 0.55481, 0.78483", \
-                        "0.54570, 0.55050, 0.56151, 0.58369, 0.62597, 0.71543, 0.94581");
+                    values ("0.20381, 0.20869, 0.22016, 0.24382, 0.29017, 0.39129, 0.65663", \
+                        "0.20592, 0.21077, 0.22222, 0.24587, 0.29220, 0.39334, 0.65874", \
+                        "0.21644, 0.22130, 0.23272, 0.25632, 0.30262, 0.40375, 0.66904", \
+                        "0.24570, 0.25053, 0.26194, 0.28554, 0.33182, 0.43295, 0.69834", \
+                        "0.30005, 0.30490, 0.31630, 0.33986, 0.38613, 0.48725, 0.75251", \
+                        "0.38988, 0.39476, 0.40622, 0.42994, 0.47645, 0.57808, 0.84349", \
+                        "0.54653, 0.55136, 0.56283, 0.58650, 0.63294, 0.73436, 1.0004");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.014193, 0.019280, 0.034201, 0.076936, 0.20217, 0.56800, 1.6333", \
-                        "0.014224, 0.019297, 0.034215, 0.076972, 0.20215, 0.56772, 1.6331", \
-                        "0.014596, 0.019537, 0.034257, 0.076952, 0.20215, 0.56784, 1.6330", \
-                        "0.017046, 0.021461, 0.035291, 0.077269, 0.20213, 0.56799, 1.6330", \
-                        "0.022992, 0.027010, 0.038978, 0.078318, 0.20248, 0.56806, 1.6333", \
-                        "0.033341, 0.038083, 0.048613, 0.082227, 0.20281, 0.56842, 1.6333", \
-                        "0.046442, 0.051984, 0.063317, 0.090640, 0.20359, 0.56817, 1.6338");
+                    values ("0.018991, 0.024593, 0.040823, 0.087594, 0.22558, 0.62985, 1.8074", \
+                        "0.018956, 0.024600, 0.040838, 0.087594, 0.22569, 0.62986, 1.8077", \
+                        "0.019208, 0.024772, 0.040904, 0.087558, 0.22587, 0.62978, 1.8072", \
+                        "0.021114, 0.026348, 0.041959, 0.088013, 0.22590, 0.63012, 1.8075", \
+                        "0.026323, 0.030797, 0.044675, 0.089032, 0.22631, 0.62979, 1.8077", \
+                        "0.036299, 0.040672, 0.052416, 0.091542, 0.22658, 0.63038, 1.8075", \
+                        "0.048282, 0.053623, 0.065527, 0.098268, 0.22697, 0.63085, 1.8082");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024244, 0.027243, 0.034335, 0.049326, 0.083343, 0.17653, 0.46492", \
-                        "0.024245, 0.027238, 0.034335, 0.049301, 0.083331, 0.17650, 0.46493", \
-                        "0.024257, 0.027211, 0.034338, 0.049333, 0.083310, 0.17649, 0.46488", \
-                        "0.024255, 0.027239, 0.034323, 0.049303, 0.083352, 0.17652, 0.46492", \
-                        "0.024245, 0.027241, 0.034337, 0.049330, 0.083347, 0.17651, 0.46490", \
-                        "0.024411, 0.027410, 0.034539, 0.049626, 0.083771, 0.17708, 0.46503", \
-                        "0.024324, 0.027321, 0.034428, 0.049466, 0.083540, 0.17688, 0.46579");
+                    values ("0.027969, 0.031005, 0.038476, 0.055177, 0.096208, 0.21276, 0.56881", \
+                        "0.027946, 0.030975, 0.038459, 0.055168, 0.096187, 0.21275, 0.56875", \
+                        "0.027957, 0.030992, 0.038455, 0.055149, 0.096226, 0.21274, 0.56873", \
+                        "0.027931, 0.030951, 0.038431, 0.055154, 0.096183, 0.21270, 0.56873", \
+                        "0.027863, 0.030897, 0.038372, 0.055094, 0.096139, 0.21268, 0.56866", \
+                        "0.028155, 0.031208, 0.038707, 0.055512, 0.096717, 0.21327, 0.56883", \
+                        "0.028081, 0.031113, 0.038625, 0.055416, 0.096524, 0.21330, 0.56989");
                 }
             }
         }

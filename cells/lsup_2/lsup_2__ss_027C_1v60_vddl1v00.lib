@@ -58,7 +58,7 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v00") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.014977;
+            value : 0.014976;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0041545;
-            rise_capacitance : 0.0041514;
-            fall_capacitance : 0.0041576;
+            capacitance : 0.0042065;
+            rise_capacitance : 0.0042075;
+            fall_capacitance : 0.0042055;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.15057;
+            max_capacitance : 0.13690;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.36860, 0.39100, 0.43642, 0.51275, 0.68373, 1.1730, 2.5951", \
-                        "0.37612, 0.39862, 0.44394, 0.52027, 0.69127, 1.1805, 2.6025", \
-                        "0.39410, 0.41656, 0.46194, 0.53816, 0.70914, 1.1984, 2.6204", \
-                        "0.43742, 0.45986, 0.50517, 0.58138, 0.75235, 1.2415, 2.6638", \
-                        "0.54222, 0.56432, 0.60918, 0.68515, 0.85586, 1.3451, 2.7674", \
-                        "0.79864, 0.82041, 0.86450, 0.93954, 1.1101, 1.5992, 3.0218", \
-                        "1.4360, 1.4572, 1.5012, 1.5759, 1.7459, 2.2348, 3.6577");
+                    values ("0.36565, 0.38433, 0.42333, 0.49729, 0.67922, 1.2018, 2.7209", \
+                        "0.37356, 0.39222, 0.43121, 0.50507, 0.68703, 1.2096, 2.7287", \
+                        "0.39230, 0.41074, 0.44968, 0.52348, 0.70546, 1.2282, 2.7472", \
+                        "0.43637, 0.45495, 0.49371, 0.56738, 0.74924, 1.2720, 2.7910", \
+                        "0.54099, 0.55928, 0.59826, 0.67152, 0.85326, 1.3760, 2.8953", \
+                        "0.79353, 0.81153, 0.84991, 0.92259, 1.1040, 1.6269, 3.1463", \
+                        "1.4136, 1.4317, 1.4692, 1.5415, 1.7225, 2.2450, 3.7649");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("2.7002, 2.7107, 2.7340, 2.7787, 2.8626, 3.0379, 3.4874", \
-                        "2.7025, 2.7131, 2.7364, 2.7812, 2.8652, 3.0406, 3.4901", \
-                        "2.7102, 2.7210, 2.7448, 2.7894, 2.8736, 3.0489, 3.4983", \
-                        "2.7396, 2.7503, 2.7734, 2.8180, 2.9017, 3.0763, 3.5263", \
-                        "2.8292, 2.8399, 2.8630, 2.9076, 2.9912, 3.1650, 3.6140", \
-                        "3.0688, 3.0795, 3.1027, 3.1473, 3.2309, 3.4052, 3.8537", \
-                        "3.6540, 3.6646, 3.6878, 3.7324, 3.8160, 3.9907, 4.4394");
+                    values ("2.4333, 2.4435, 2.4663, 2.5114, 2.5989, 2.7875, 3.2812", \
+                        "2.4362, 2.4463, 2.4691, 2.5145, 2.6020, 2.7905, 3.2844", \
+                        "2.4458, 2.4560, 2.4785, 2.5241, 2.6118, 2.8004, 3.2941", \
+                        "2.4775, 2.4878, 2.5104, 2.5554, 2.6425, 2.8311, 3.3250", \
+                        "2.5706, 2.5808, 2.6035, 2.6485, 2.7357, 2.9229, 3.4163", \
+                        "2.8130, 2.8233, 2.8459, 2.8910, 2.9782, 3.1659, 3.6583", \
+                        "3.4002, 3.4103, 3.4330, 3.4781, 3.5652, 3.7536, 4.2465");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.10730, 0.11568, 0.13077, 0.17457, 0.38024, 1.0491, 3.0092", \
-                        "0.10709, 0.11560, 0.13073, 0.17445, 0.38035, 1.0492, 3.0093", \
-                        "0.10713, 0.11551, 0.13040, 0.17443, 0.38038, 1.0493, 3.0093", \
-                        "0.10670, 0.11515, 0.13016, 0.17431, 0.38038, 1.0493, 3.0093", \
-                        "0.10565, 0.11383, 0.12897, 0.17375, 0.38015, 1.0491, 3.0092", \
-                        "0.10309, 0.11130, 0.12684, 0.17279, 0.38030, 1.0494, 3.0094", \
-                        "0.10236, 0.11077, 0.12650, 0.17294, 0.38026, 1.0494, 3.0092");
+                    values ("0.094985, 0.10244, 0.11898, 0.17745, 0.40919, 1.1299, 3.2346", \
+                        "0.094944, 0.10221, 0.11904, 0.17722, 0.40906, 1.1299, 3.2348", \
+                        "0.094668, 0.10185, 0.11881, 0.17705, 0.40918, 1.1299, 3.2348", \
+                        "0.094509, 0.10174, 0.11856, 0.17708, 0.40927, 1.1299, 3.2349", \
+                        "0.093845, 0.10104, 0.11796, 0.17683, 0.40928, 1.1300, 3.2349", \
+                        "0.091870, 0.098896, 0.11649, 0.17625, 0.40934, 1.1299, 3.2349", \
+                        "0.090273, 0.097658, 0.11564, 0.17606, 0.40943, 1.1299, 3.2348");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.053238, 0.058291, 0.070717, 0.098552, 0.16480, 0.34740, 0.91306", \
-                        "0.053343, 0.058405, 0.070675, 0.098600, 0.16480, 0.34741, 0.91308", \
-                        "0.053102, 0.058371, 0.070795, 0.098635, 0.16482, 0.34742, 0.91306", \
-                        "0.053260, 0.058413, 0.070718, 0.098559, 0.16483, 0.34747, 0.91310", \
-                        "0.053166, 0.058416, 0.070730, 0.098647, 0.16485, 0.34748, 0.91305", \
-                        "0.053070, 0.058434, 0.070654, 0.098594, 0.16484, 0.34744, 0.91294", \
-                        "0.053175, 0.058490, 0.070768, 0.098658, 0.16485, 0.34748, 0.91315");
+                    values ("0.058190, 0.063069, 0.075492, 0.10500, 0.17918, 0.38878, 1.0343", \
+                        "0.058045, 0.063086, 0.075379, 0.10499, 0.17911, 0.38879, 1.0346", \
+                        "0.058319, 0.063108, 0.075452, 0.10500, 0.17911, 0.38888, 1.0346", \
+                        "0.058259, 0.063111, 0.075509, 0.10505, 0.17916, 0.38877, 1.0344", \
+                        "0.058283, 0.063025, 0.075521, 0.10507, 0.17918, 0.38890, 1.0346", \
+                        "0.058301, 0.063101, 0.075510, 0.10499, 0.17913, 0.38877, 1.0346", \
+                        "0.058231, 0.063041, 0.075390, 0.10506, 0.17914, 0.38886, 1.0342");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.041071, 0.042038, 0.045271, 0.055535, 0.085981, 0.17424, 0.43034", \
-                        "0.040994, 0.041956, 0.045178, 0.055463, 0.085907, 0.17415, 0.43028", \
-                        "0.040868, 0.041819, 0.045044, 0.055330, 0.085774, 0.17402, 0.43012", \
-                        "0.040750, 0.041700, 0.044931, 0.055229, 0.085660, 0.17391, 0.43002", \
-                        "0.040879, 0.041853, 0.045098, 0.055396, 0.085798, 0.17405, 0.43020", \
-                        "0.042705, 0.043683, 0.046946, 0.057226, 0.087568, 0.17581, 0.43202", \
-                        "0.051748, 0.052732, 0.055995, 0.066222, 0.096468, 0.18463, 0.44092");
+                    values ("0.034614, 0.035735, 0.039200, 0.049670, 0.080162, 0.16835, 0.42435", \
+                        "0.034489, 0.035621, 0.039093, 0.049557, 0.080054, 0.16825, 0.42425", \
+                        "0.034364, 0.035484, 0.038957, 0.049419, 0.079916, 0.16812, 0.42412", \
+                        "0.034288, 0.035422, 0.038899, 0.049359, 0.079846, 0.16806, 0.42405", \
+                        "0.034538, 0.035661, 0.039148, 0.049600, 0.080067, 0.16828, 0.42431", \
+                        "0.036179, 0.037317, 0.040805, 0.051222, 0.081607, 0.16985, 0.42595", \
+                        "0.043599, 0.044726, 0.048204, 0.058573, 0.088879, 0.17704, 0.43323");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.063427, 0.062395, 0.059200, 0.049270, 0.019521, -0.068095, -0.32397", \
-                        "0.063187, 0.062150, 0.058943, 0.049014, 0.019257, -0.068341, -0.32423", \
-                        "0.062727, 0.061675, 0.058445, 0.048502, 0.018749, -0.068858, -0.32473", \
-                        "0.061993, 0.060907, 0.057637, 0.047673, 0.017907, -0.069703, -0.32558", \
-                        "0.061079, 0.059975, 0.056657, 0.046667, 0.016888, -0.070754, -0.32664", \
-                        "0.060229, 0.059103, 0.055760, 0.045735, 0.015955, -0.071691, -0.32755", \
-                        "0.059545, 0.058402, 0.055020, 0.044978, 0.015184, -0.072463, -0.32831");
+                    values ("0.054007, 0.052864, 0.049486, 0.039439, 0.0096383, -0.078019, -0.33391", \
+                        "0.053767, 0.052626, 0.049251, 0.039206, 0.0094088, -0.078251, -0.33412", \
+                        "0.053334, 0.052195, 0.048818, 0.038776, 0.0089787, -0.078680, -0.33455", \
+                        "0.052667, 0.051525, 0.048140, 0.038094, 0.0082825, -0.079382, -0.33525", \
+                        "0.051849, 0.050703, 0.047311, 0.037258, 0.0074418, -0.080238, -0.33612", \
+                        "0.051084, 0.049934, 0.046537, 0.036475, 0.0066590, -0.081027, -0.33688", \
+                        "0.050468, 0.049315, 0.045911, 0.035846, 0.0060140, -0.081653, -0.33752");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.36860, 0.39100, 0.43642, 0.51275, 0.68373, 1.1730, 2.5951", \
-                        "0.37612, 0.39862, 0.44394, 0.52027, 0.69127, 1.1805, 2.6025", \
-                        "0.39410, 0.41656, 0.46194, 0.53816, 0.70914, 1.1984, 2.6204", \
-                        "0.43742, 0.45986, 0.50517, 0.58138, 0.75235, 1.2415, 2.6638", \
-                        "0.54222, 0.56432, 0.60918, 0.68515, 0.85586, 1.3451, 2.7674", \
-                        "0.79864, 0.82041, 0.86450, 0.93954, 1.1101, 1.5992, 3.0218", \
-                        "1.4360, 1.4572, 1.5012, 1.5759, 1.7459, 2.2348, 3.6577");
+                    values ("0.36565, 0.38433, 0.42333, 0.49729, 0.67922, 1.2018, 2.7209", \
+                        "0.37356, 0.39222, 0.43121, 0.50507, 0.68703, 1.2096, 2.7287", \
+                        "0.39230, 0.41074, 0.44968, 0.52348, 0.70546, 1.2282, 2.7472", \
+                        "0.43637, 0.45495, 0.49371, 0.56738, 0.74924, 1.2720, 2.7910", \
+                        "0.54099, 0.55928, 0.59826, 0.67152, 0.85326, 1.3760, 2.8953", \
+                        "0.79353, 0.81153, 0.84991, 0.92259, 1.1040, 1.6269, 3.1463", \
+                        "1.4136, 1.4317, 1.4692, 1.5415, 1.7225, 2.2450, 3.7649");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("2.7002, 2.7107, 2.7340, 2.7787, 2.8626, 3.0379, 3.4874", \
-                        "2.7025, 2.7131, 2.7364, 2.7812, 2.8652, 3.0406, 3.4901", \
-                        "2.7102, 2.7210, 2.7448, 2.7894, 2.8736, 3.0489, 3.4983", \
-                        "2.7396, 2.7503, 2.7734, 2.8180, 2.9017, 3.0763, 3.5263", \
-                        "2.8292, 2.8399, 2.8630, 2.9076, 2.9912, 3.1650, 3.6140", \
-                        "3.0688, 3.0795, 3.1027, 3.1473, 3.2309, 3.4052, 3.8537", \
-                        "3.6540, 3.6646, 3.6878, 3.7324, 3.8160, 3.9907, 4.4394");
+                    values ("2.4333, 2.4435, 2.4663, 2.5114, 2.5989, 2.7875, 3.2812", \
+                        "2.4362, 2.4463, 2.4691, 2.5145, 2.6020, 2.7905, 3.2844", \
+                        "2.4458, 2.4560, 2.4785, 2.5241, 2.6118, 2.8004, 3.2941", \
+                        "2.4775, 2.4878, 2.5104, 2.5554, 2.6425, 2.8311, 3.3250", \
+                        "2.5706, 2.5808, 2.6035, 2.6485, 2.7357, 2.9229, 3.4163", \
+                        "2.8130, 2.8233, 2.8459, 2.8910, 2.9782, 3.1659, 3.6583", \
+                        "3.4002, 3.4103, 3.4330, 3.4781, 3.5652, 3.7536, 4.2465");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.10730, 0.11568, 0.13077, 0.17457, 0.38024, 1.0491, 3.0092", \
-                        "0.10709, 0.11560, 0.13073, 0.17445, 0.38035, 1.0492, 3.0093", \
-                        "0.10713, 0.11551, 0.13040, 0.17443, 0.38038, 1.0493, 3.0093", \
-                        "0.10670, 0.11515, 0.13016, 0.17431, 0.38038, 1.0493, 3.0093", \
-                        "0.10565, 0.11383, 0.12897, 0.17375, 0.38015, 1.0491, 3.0092", \
-                        "0.10309, 0.11130, 0.12684, 0.17279, 0.38030, 1.0494, 3.0094", \
-                        "0.10236, 0.11077, 0.12650, 0.17294, 0.38026, 1.0494, 3.0092");
+                    values ("0.094985, 0.10244, 0.11898, 0.17745, 0.40919, 1.1299, 3.2346", \
+                        "0.094944, 0.10221, 0.11904, 0.17722, 0.40906, 1.1299, 3.2348", \
+                        "0.094668, 0.10185, 0.11881, 0.17705, 0.40918, 1.1299, 3.2348", \
+                        "0.094509, 0.10174, 0.11856, 0.17708, 0.40927, 1.1299, 3.2349", \
+                        "0.093845, 0.10104, 0.11796, 0.17683, 0.40928, 1.1300, 3.2349", \
+                        "0.091870, 0.098896, 0.11649, 0.17625, 0.40934, 1.1299, 3.2349", \
+                        "0.090273, 0.097658, 0.11564, 0.17606, 0.40943, 1.1299, 3.2348");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.053238, 0.058291, 0.070717, 0.098552, 0.16480, 0.34740, 0.91306", \
-                        "0.053343, 0.058405, 0.070675, 0.098600, 0.16480, 0.34741, 0.91308", \
-                        "0.053102, 0.058371, 0.070795, 0.098635, 0.16482, 0.34742, 0.91306", \
-                        "0.053260, 0.058413, 0.070718, 0.098559, 0.16483, 0.34747, 0.91310", \
-                        "0.053166, 0.058416, 0.070730, 0.098647, 0.16485, 0.34748, 0.91305", \
-                        "0.053070, 0.058434, 0.070654, 0.098594, 0.16484, 0.34744, 0.91294", \
-                        "0.053175, 0.058490, 0.070768, 0.098658, 0.16485, 0.34748, 0.91315");
+                    values ("0.058190, 0.063069, 0.075492, 0.10500, 0.17918, 0.38878, 1.0343", \
+                        "0.058045, 0.063086, 0.075379, 0.10499, 0.17911, 0.38879, 1.0346", \
+                        "0.058319, 0.063108, 0.075452, 0.10500, 0.17911, 0.38888, 1.0346", \
+                        "0.058259, 0.063111, 0.075509, 0.10505, 0.17916, 0.38877, 1.0344", \
+                        "0.058283, 0.063025, 0.075521, 0.10507, 0.17918, 0.38890, 1.0346", \
+                        "0.058301, 0.063101, 0.075510, 0.10499, 0.17913, 0.38877, 1.0346", \
+                        "0.058231, 0.063041, 0.075390, 0.10506, 0.17914, 0.38886, 1.0342");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0042968;
-            rise_capacitance : 0.0042943;
-            fall_capacitance : 0.0042994;
+            capacitance : 0.0043419;
+            rise_capacitance : 0.0043423;
+            fall_capacitance : 0.0043415;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.15073;
+            max_capacitance : 0.13701;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.12058, 0.13019, 0.15515, 0.21871, 0.38961, 0.87890, 2.3009", \
-                        "0.12781, 0.13741, 0.16237, 0.22595, 0.39685, 0.88619, 2.3081", \
-                        "0.14480, 0.15441, 0.17933, 0.24282, 0.41374, 0.90315, 2.3250", \
-                        "0.18518, 0.19473, 0.21948, 0.28267, 0.45353, 0.94315, 2.3652", \
-                        "0.28250, 0.29191, 0.31638, 0.37914, 0.54990, 1.0399, 2.4623", \
-                        "0.50622, 0.51642, 0.54155, 0.60403, 0.77441, 1.2645, 2.6873", \
-                        "0.98201, 0.99544, 1.0247, 1.0892, 1.2592, 1.7489, 3.1719");
+                    values ("0.13221, 0.14237, 0.16865, 0.23514, 0.41669, 0.93905, 2.4577", \
+                        "0.13968, 0.14982, 0.17608, 0.24257, 0.42416, 0.94648, 2.4652", \
+                        "0.15685, 0.16699, 0.19323, 0.25966, 0.44132, 0.96369, 2.4824", \
+                        "0.19711, 0.20719, 0.23325, 0.29944, 0.48114, 1.0038, 2.5225", \
+                        "0.29355, 0.30348, 0.32924, 0.39510, 0.57686, 1.0998, 2.6190", \
+                        "0.51588, 0.52618, 0.55223, 0.61781, 0.79928, 1.3225, 2.8421", \
+                        "0.98099, 0.99363, 1.0225, 1.0895, 1.2707, 1.7937, 3.3135");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.76607, 0.77664, 0.79983, 0.84446, 0.92825, 1.1039, 1.5542", \
-                        "0.76981, 0.78048, 0.80370, 0.84835, 0.93211, 1.1078, 1.5582", \
-                        "0.78253, 0.79318, 0.81639, 0.86104, 0.94482, 1.1205, 1.5709", \
-                        "0.82041, 0.83110, 0.85425, 0.89884, 0.98254, 1.1582, 1.6086", \
-                        "0.92040, 0.93106, 0.95419, 0.99870, 1.0822, 1.2577, 1.7081", \
-                        "1.1614, 1.1720, 1.1951, 1.2397, 1.3233, 1.4985, 1.9487", \
-                        "1.7257, 1.7363, 1.7594, 1.8040, 1.8877, 2.0631, 2.5131");
+                    values ("0.73945, 0.74958, 0.77230, 0.81748, 0.90492, 1.0939, 1.5882", \
+                        "0.74347, 0.75367, 0.77646, 0.82163, 0.90906, 1.0981, 1.5924", \
+                        "0.75655, 0.76679, 0.78957, 0.83480, 0.92222, 1.1113, 1.6055", \
+                        "0.79482, 0.80495, 0.82771, 0.87282, 0.96021, 1.1492, 1.6435", \
+                        "0.89460, 0.90474, 0.92739, 0.97244, 1.0597, 1.2485, 1.7428", \
+                        "1.1348, 1.1450, 1.1677, 1.2127, 1.3000, 1.4887, 1.9827", \
+                        "1.6976, 1.7078, 1.7305, 1.7756, 1.8629, 2.0517, 2.5457");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.036043, 0.045564, 0.072466, 0.14849, 0.37573, 1.0476, 3.0078", \
-                        "0.036052, 0.045533, 0.072474, 0.14848, 0.37573, 1.0477, 3.0079", \
-                        "0.035994, 0.045538, 0.072435, 0.14854, 0.37580, 1.0475, 3.0079", \
-                        "0.035982, 0.045424, 0.072384, 0.14840, 0.37595, 1.0476, 3.0077", \
-                        "0.036024, 0.045449, 0.072273, 0.14826, 0.37598, 1.0477, 3.0077", \
-                        "0.042833, 0.050802, 0.075147, 0.14881, 0.37584, 1.0478, 3.0079", \
-                        "0.061600, 0.068370, 0.087857, 0.15398, 0.37653, 1.0477, 3.0077");
+                    values ("0.042463, 0.052360, 0.080382, 0.16157, 0.40658, 1.1288, 3.2336", \
+                        "0.042434, 0.052342, 0.080375, 0.16148, 0.40652, 1.1287, 3.2335", \
+                        "0.042447, 0.052327, 0.080315, 0.16152, 0.40671, 1.1288, 3.2336", \
+                        "0.042414, 0.052262, 0.080266, 0.16152, 0.40668, 1.1287, 3.2336", \
+                        "0.042390, 0.052186, 0.080225, 0.16133, 0.40666, 1.1286, 3.2337", \
+                        "0.047122, 0.056053, 0.082187, 0.16170, 0.40684, 1.1286, 3.2335", \
+                        "0.062687, 0.069924, 0.091905, 0.16564, 0.40750, 1.1289, 3.2339");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.053069, 0.058077, 0.070585, 0.098277, 0.16448, 0.34736, 0.91311", \
-                        "0.052896, 0.058174, 0.070481, 0.098307, 0.16450, 0.34731, 0.91311", \
-                        "0.053112, 0.058202, 0.070418, 0.098293, 0.16459, 0.34737, 0.91309", \
-                        "0.052899, 0.058193, 0.070427, 0.098310, 0.16458, 0.34732, 0.91303", \
-                        "0.053089, 0.058212, 0.070455, 0.098348, 0.16458, 0.34738, 0.91308", \
-                        "0.053025, 0.058176, 0.070585, 0.098323, 0.16461, 0.34731, 0.91313", \
-                        "0.053092, 0.058182, 0.070464, 0.098352, 0.16454, 0.34738, 0.91302");
+                    values ("0.058128, 0.063082, 0.075437, 0.10491, 0.17906, 0.38884, 1.0343", \
+                        "0.058162, 0.063134, 0.075473, 0.10488, 0.17898, 0.38873, 1.0345", \
+                        "0.058000, 0.063094, 0.075463, 0.10498, 0.17906, 0.38881, 1.0346", \
+                        "0.057997, 0.062959, 0.075442, 0.10496, 0.17908, 0.38874, 1.0346", \
+                        "0.058306, 0.063091, 0.075468, 0.10497, 0.17907, 0.38868, 1.0346", \
+                        "0.058300, 0.063086, 0.075456, 0.10497, 0.17907, 0.38873, 1.0345", \
+                        "0.058289, 0.063117, 0.075469, 0.10497, 0.17905, 0.38874, 1.0340");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.026557, 0.027840, 0.031548, 0.042239, 0.072742, 0.16084, 0.41683", \
-                        "0.026512, 0.027792, 0.031501, 0.042198, 0.072712, 0.16080, 0.41679", \
-                        "0.026471, 0.027755, 0.031460, 0.042135, 0.072649, 0.16075, 0.41676", \
-                        "0.026562, 0.027837, 0.031522, 0.042150, 0.072658, 0.16081, 0.41683", \
-                        "0.027639, 0.028894, 0.032546, 0.043120, 0.073622, 0.16184, 0.41793", \
-                        "0.032333, 0.033555, 0.037148, 0.047665, 0.078104, 0.16638, 0.42258", \
-                        "0.043652, 0.044803, 0.048291, 0.058691, 0.089046, 0.17727, 0.43356");
+                    values ("0.023689, 0.024979, 0.028706, 0.039374, 0.069815, 0.15785, 0.41376", \
+                        "0.023628, 0.024914, 0.028643, 0.039312, 0.069760, 0.15780, 0.41370", \
+                        "0.023579, 0.024866, 0.028592, 0.039255, 0.069711, 0.15775, 0.41366", \
+                        "0.023703, 0.024983, 0.028682, 0.039306, 0.069776, 0.15786, 0.41379", \
+                        "0.024714, 0.025976, 0.029638, 0.040220, 0.070697, 0.15886, 0.41485", \
+                        "0.028816, 0.030053, 0.033675, 0.044200, 0.074639, 0.16287, 0.41897", \
+                        "0.038205, 0.039404, 0.042958, 0.053400, 0.083764, 0.17198, 0.42817");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.036604, 0.035455, 0.032091, 0.022079, -0.0076284, -0.095222, -0.35113", \
-                        "0.036269, 0.035132, 0.031771, 0.021747, -0.0079668, -0.095565, -0.35144", \
-                        "0.035768, 0.034644, 0.031255, 0.021276, -0.0084668, -0.096078, -0.35193", \
-                        "0.035202, 0.034068, 0.030683, 0.020676, -0.0090570, -0.096663, -0.35255", \
-                        "0.034733, 0.033583, 0.030221, 0.020208, -0.0095445, -0.097164, -0.35302", \
-                        "0.034393, 0.033250, 0.029873, 0.019861, -0.0098906, -0.097523, -0.35339", \
-                        "0.034199, 0.033053, 0.029658, 0.019679, -0.010077, -0.097718, -0.35358");
+                    values ("0.033294, 0.032142, 0.028762, 0.018737, -0.011033, -0.098680, -0.35458", \
+                        "0.033008, 0.031860, 0.028479, 0.018457, -0.011316, -0.098964, -0.35486", \
+                        "0.032575, 0.031431, 0.028044, 0.018024, -0.011759, -0.099410, -0.35530", \
+                        "0.032076, 0.030921, 0.027533, 0.017509, -0.012280, -0.099941, -0.35582", \
+                        "0.031644, 0.030491, 0.027104, 0.017067, -0.012728, -0.10039, -0.35627", \
+                        "0.031327, 0.030172, 0.026784, 0.016750, -0.013051, -0.10072, -0.35660", \
+                        "0.031207, 0.030052, 0.026681, 0.016642, -0.013164, -0.10084, -0.35671");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.12058, 0.13019, 0.15515, 0.21871, 0.38961, 0.87890, 2.3009", \
-                        "0.12781, 0.13741, 0.16237, 0.22595, 0.39685, 0.88619, 2.3081", \
-                        "0.14480, 0.15441, 0.17933, 0.24282, 0.41374, 0.90315, 2.3250", \
-                        "0.18518, 0.19473, 0.21948, 0.28267, 0.45353, 0.94315, 2.3652", \
-                        "0.28250, 0.29191, 0.31638, 0.37914, 0.54990, 1.0399, 2.4623", \
-                        "0.50622, 0.51642, 0.54155, 0.60403, 0.77441, 1.2645, 2.6873", \
-                        "0.98201, 0.99544, 1.0247, 1.0892, 1.2592, 1.7489, 3.1719");
+                    values ("0.13221, 0.14237, 0.16865, 0.23514, 0.41669, 0.93905, 2.4577", \
+                        "0.13968, 0.14982, 0.17608, 0.24257, 0.42416, 0.94648, 2.4652", \
+                        "0.15685, 0.16699, 0.19323, 0.25966, 0.44132, 0.96369, 2.4824", \
+                        "0.19711, 0.20719, 0.23325, 0.29944, 0.48114, 1.0038, 2.5225", \
+                        "0.29355, 0.30348, 0.32924, 0.39510, 0.57686, 1.0998, 2.6190", \
+                        "0.51588, 0.52618, 0.55223, 0.61781, 0.79928, 1.3225, 2.8421", \
+                        "0.98099, 0.99363, 1.0225, 1.0895, 1.2707, 1.7937, 3.3135");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.76607, 0.77664, 0.79983, 0.84446, 0.92825, 1.1039, 1.5542", \
-                        "0.76981, 0.78048, 0.80370, 0.84835, 0.93211, 1.1078, 1.5582", \
-                        "0.78253, 0.79318, 0.81639, 0.86104, 0.94482, 1.1205, 1.5709", \
-                        "0.82041, 0.83110, 0.85425, 0.89884, 0.98254, 1.1582, 1.6086", \
-                        "0.92040, 0.93106, 0.95419, 0.99870, 1.0822, 1.2577, 1.7081", \
-                        "1.1614, 1.1720, 1.1951, 1.2397, 1.3233, 1.4985, 1.9487", \
-                        "1.7257, 1.7363, 1.7594, 1.8040, 1.8877, 2.0631, 2.5131");
+                    values ("0.73945, 0.74958, 0.77230, 0.81748, 0.90492, 1.0939, 1.5882", \
+                        "0.74347, 0.75367, 0.77646, 0.82163, 0.90906, 1.0981, 1.5924", \
+                        "0.75655, 0.76679, 0.78957, 0.83480, 0.92222, 1.1113, 1.6055", \
+                        "0.79482, 0.80495, 0.82771, 0.87282, 0.96021, 1.1492, 1.6435", \
+                        "0.89460, 0.90474, 0.92739, 0.97244, 1.0597, 1.2485, 1.7428", \
+                        "1.1348, 1.1450, 1.1677, 1.2127, 1.3000, 1.4887, 1.9827", \
+                        "1.6976, 1.7078, 1.7305, 1.7756, 1.8629, 2.0517, 2.5457");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.036043, 0.045564, 0.072466, 0.14849, 0.37573, 1.0476, 3.0078", \
-                        "0.036052, 0.045533, 0.072474, 0.14848, 0.37573, 1.0477, 3.0079", \
-                        "0.035994, 0.045538, 0.072435, 0.14854, 0.37580, 1.0475, 3.0079", \
-                        "0.035982, 0.045424, 0.072384, 0.14840, 0.37595, 1.0476, 3.0077", \
-                        "0.036024, 0.045449, 0.072273, 0.14826, 0.37598, 1.0477, 3.0077", \
-                        "0.042833, 0.050802, 0.075147, 0.14881, 0.37584, 1.0478, 3.0079", \
-                        "0.061600, 0.068370, 0.087857, 0.15398, 0.37653, 1.0477, 3.0077");
+                    values ("0.042463, 0.052360, 0.080382, 0.16157, 0.40658, 1.1288, 3.2336", \
+                        "0.042434, 0.052342, 0.080375, 0.16148, 0.40652, 1.1287, 3.2335", \
+                        "0.042447, 0.052327, 0.080315, 0.16152, 0.40671, 1.1288, 3.2336", \
+                        "0.042414, 0.052262, 0.080266, 0.16152, 0.40668, 1.1287, 3.2336", \
+                        "0.042390, 0.052186, 0.080225, 0.16133, 0.40666, 1.1286, 3.2337", \
+                        "0.047122, 0.056053, 0.082187, 0.16170, 0.40684, 1.1286, 3.2335", \
+                        "0.062687, 0.069924, 0.091905, 0.16564, 0.40750, 1.1289, 3.2339");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.053069, 0.058077, 0.070585, 0.098277, 0.16448, 0.34736, 0.91311", \
-                        "0.052896, 0.058174, 0.070481, 0.098307, 0.16450, 0.34731, 0.91311", \
-                        "0.053112, 0.058202, 0.070418, 0.098293, 0.16459, 0.34737, 0.91309", \
-                        "0.052899, 0.058193, 0.070427, 0.098310, 0.16458, 0.34732, 0.91303", \
-                        "0.053089, 0.058212, 0.070455, 0.098348, 0.16458, 0.34738, 0.91308", \
-                        "0.053025, 0.058176, 0.070585, 0.098323, 0.16461, 0.34731, 0.91313", \
-                        "0.053092, 0.058182, 0.070464, 0.098352, 0.16454, 0.34738, 0.91302");
+                    values ("0.058128, 0.063082, 0.075437, 0.10491, 0.17906, 0.38884, 1.0343", \
+                        "0.058162, 0.063134, 0.075473, 0.10488, 0.17898, 0.38873, 1.0345", \
+                        "0.058000, 0.063094, 0.075463, 0.10498, 0.17906, 0.38881, 1.0346", \
+                        "0.057997, 0.062959, 0.075442, 0.10496, 0.17908, 0.38874, 1.0346", \
+                        "0.058306, 0.063091, 0.075468, 0.10497, 0.17907, 0.38868, 1.0346", \
+                        "0.058300, 0.063086, 0.075456, 0.10497, 0.17907, 0.38873, 1.0345", \
+                        "0.058289, 0.063117, 0.075469, 0.10497, 0.17905, 0.38874, 1.0340");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044145;
-            rise_capacitance : 0.0044138;
-            fall_capacitance : 0.0044152;
+            capacitance : 0.0044582;
+            rise_capacitance : 0.0044584;
+            fall_capacitance : 0.0044580;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.15074;
+            max_capacitance : 0.13701;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.082890, 0.091632, 0.11526, 0.17731, 0.34737, 0.83632, 2.2580", \
-                        "0.089417, 0.098175, 0.12175, 0.18381, 0.35390, 0.84286, 2.2646", \
-                        "0.10477, 0.11348, 0.13689, 0.19882, 0.36903, 0.85814, 2.2799", \
-                        "0.14098, 0.14953, 0.17265, 0.23434, 0.40473, 0.89423, 2.3163", \
-                        "0.21956, 0.22833, 0.25154, 0.31290, 0.48327, 0.97318, 2.3955", \
-                        "0.37180, 0.38167, 0.40640, 0.46863, 0.63894, 1.1288, 2.5516", \
-                        "0.68237, 0.69517, 0.72347, 0.78746, 0.95761, 1.4477, 2.8705");
+                    values ("0.093353, 0.10287, 0.12806, 0.19336, 0.37431, 0.89637, 2.4150", \
+                        "0.099975, 0.10947, 0.13465, 0.19999, 0.38100, 0.90304, 2.4216", \
+                        "0.11530, 0.12474, 0.14978, 0.21511, 0.39622, 0.91842, 2.4370", \
+                        "0.15123, 0.16054, 0.18529, 0.25050, 0.43198, 0.95453, 2.4733", \
+                        "0.23015, 0.23956, 0.26428, 0.32926, 0.51085, 1.0338, 2.5529", \
+                        "0.38298, 0.39307, 0.41889, 0.48447, 0.66608, 1.1892, 2.7087", \
+                        "0.68745, 0.69949, 0.72773, 0.79436, 0.97569, 1.4992, 3.0189");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.53374, 0.54433, 0.56753, 0.61219, 0.69590, 0.87137, 1.3217", \
-                        "0.53579, 0.54647, 0.56973, 0.61435, 0.69806, 0.87358, 1.3239", \
-                        "0.54694, 0.55755, 0.58071, 0.62534, 0.70904, 0.88454, 1.3349", \
-                        "0.58285, 0.59340, 0.61656, 0.66115, 0.74477, 0.92028, 1.3707", \
-                        "0.67608, 0.68664, 0.70974, 0.75429, 0.83788, 1.0133, 1.4637", \
-                        "0.89694, 0.90748, 0.93057, 0.97514, 1.0587, 1.2340, 1.6843", \
-                        "1.3467, 1.3573, 1.3804, 1.4250, 1.5086, 1.6840, 2.1340");
+                    values ("0.53069, 0.54096, 0.56371, 0.60888, 0.69627, 0.88518, 1.3795", \
+                        "0.53309, 0.54325, 0.56606, 0.61127, 0.69864, 0.88758, 1.3818", \
+                        "0.54414, 0.55431, 0.57702, 0.62224, 0.70961, 0.89856, 1.3928", \
+                        "0.57939, 0.58955, 0.61228, 0.65743, 0.74476, 0.93371, 1.4279", \
+                        "0.67180, 0.68193, 0.70459, 0.74968, 0.83696, 1.0258, 1.5202", \
+                        "0.89040, 0.90054, 0.92324, 0.96829, 1.0556, 1.2443, 1.7385", \
+                        "1.3296, 1.3397, 1.3624, 1.4075, 1.4947, 1.6835, 2.1777");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.030574, 0.040381, 0.068037, 0.14591, 0.37487, 1.0472, 3.0074", \
-                        "0.030662, 0.040370, 0.068046, 0.14584, 0.37485, 1.0472, 3.0074", \
-                        "0.030688, 0.040396, 0.068051, 0.14593, 0.37497, 1.0471, 3.0074", \
-                        "0.030711, 0.040360, 0.067956, 0.14571, 0.37480, 1.0472, 3.0072", \
-                        "0.032869, 0.042117, 0.068722, 0.14577, 0.37493, 1.0471, 3.0073", \
-                        "0.040615, 0.048948, 0.073816, 0.14815, 0.37536, 1.0473, 3.0075", \
-                        "0.057932, 0.064464, 0.085032, 0.15276, 0.37665, 1.0479, 3.0074");
+                    values ("0.037550, 0.047809, 0.076683, 0.15968, 0.40606, 1.1283, 3.2333", \
+                        "0.037603, 0.047779, 0.076679, 0.15960, 0.40610, 1.1284, 3.2332", \
+                        "0.037634, 0.047726, 0.076604, 0.15951, 0.40594, 1.1283, 3.2333", \
+                        "0.037558, 0.047727, 0.076532, 0.15955, 0.40596, 1.1284, 3.2331", \
+                        "0.039325, 0.049030, 0.077185, 0.15955, 0.40609, 1.1283, 3.2333", \
+                        "0.045666, 0.054536, 0.081181, 0.16150, 0.40638, 1.1284, 3.2334", \
+                        "0.059366, 0.066668, 0.089739, 0.16477, 0.40778, 1.1290, 3.2333");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052986, 0.058161, 0.070591, 0.098283, 0.16449, 0.34735, 0.91310", \
-                        "0.052969, 0.058141, 0.070444, 0.098229, 0.16445, 0.34732, 0.91306", \
-                        "0.052969, 0.058158, 0.070521, 0.098213, 0.16450, 0.34736, 0.91312", \
-                        "0.053100, 0.058109, 0.070575, 0.098300, 0.16456, 0.34736, 0.91307", \
-                        "0.053104, 0.058159, 0.070424, 0.098285, 0.16454, 0.34733, 0.91308", \
-                        "0.053003, 0.058157, 0.070530, 0.098280, 0.16456, 0.34730, 0.91299", \
-                        "0.052866, 0.058063, 0.070428, 0.098286, 0.16458, 0.34734, 0.91301");
+                    values ("0.058165, 0.063088, 0.075461, 0.10494, 0.17901, 0.38873, 1.0346", \
+                        "0.058114, 0.063059, 0.075427, 0.10490, 0.17905, 0.38873, 1.0346", \
+                        "0.058161, 0.063085, 0.075404, 0.10487, 0.17906, 0.38875, 1.0346", \
+                        "0.057999, 0.063089, 0.075451, 0.10495, 0.17903, 0.38879, 1.0346", \
+                        "0.058319, 0.063057, 0.075397, 0.10487, 0.17901, 0.38873, 1.0345", \
+                        "0.058054, 0.063059, 0.075400, 0.10495, 0.17907, 0.38880, 1.0346", \
+                        "0.058075, 0.062965, 0.075456, 0.10488, 0.17906, 0.38873, 1.0343");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024780, 0.026115, 0.029907, 0.040609, 0.071040, 0.15906, 0.41502", \
-                        "0.024737, 0.026073, 0.029860, 0.040559, 0.071002, 0.15902, 0.41498", \
-                        "0.024718, 0.026046, 0.029802, 0.040477, 0.070939, 0.15898, 0.41496", \
-                        "0.024826, 0.026124, 0.029834, 0.040485, 0.070996, 0.15912, 0.41512", \
-                        "0.026281, 0.027552, 0.031231, 0.041839, 0.072344, 0.16056, 0.41663", \
-                        "0.030309, 0.031535, 0.035153, 0.045686, 0.076146, 0.16441, 0.42058", \
-                        "0.039937, 0.041102, 0.044615, 0.055039, 0.085427, 0.17366, 0.42992");
+                    values ("0.022115, 0.023445, 0.027225, 0.037865, 0.068224, 0.15620, 0.41209", \
+                        "0.022058, 0.023379, 0.027159, 0.037805, 0.068171, 0.15615, 0.41204", \
+                        "0.022030, 0.023346, 0.027099, 0.037742, 0.068138, 0.15614, 0.41203", \
+                        "0.022184, 0.023481, 0.027193, 0.037826, 0.068282, 0.15635, 0.41228", \
+                        "0.023557, 0.024831, 0.028512, 0.039111, 0.069596, 0.15775, 0.41373", \
+                        "0.027153, 0.028394, 0.032031, 0.042575, 0.073019, 0.16123, 0.41731", \
+                        "0.035258, 0.036467, 0.040042, 0.050510, 0.080898, 0.16912, 0.42530");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.036318, 0.035184, 0.031811, 0.021819, -0.0079027, -0.095561, -0.35144", \
-                        "0.035775, 0.034619, 0.031249, 0.021263, -0.0084592, -0.096117, -0.35200", \
-                        "0.035072, 0.033920, 0.030544, 0.020552, -0.0091851, -0.096843, -0.35272", \
-                        "0.034441, 0.033296, 0.029926, 0.019923, -0.0098276, -0.097472, -0.35335", \
-                        "0.033987, 0.032835, 0.029462, 0.019473, -0.010291, -0.097952, -0.35382", \
-                        "0.033942, 0.032790, 0.029419, 0.019415, -0.010354, -0.098013, -0.35388", \
-                        "0.035110, 0.033946, 0.030569, 0.020558, -0.0092062, -0.096865, -0.35273");
+                    values ("0.033512, 0.032366, 0.028982, 0.018961, -0.010814, -0.098496, -0.35439", \
+                        "0.033032, 0.031889, 0.028506, 0.018492, -0.011288, -0.098972, -0.35486", \
+                        "0.032422, 0.031274, 0.027890, 0.017872, -0.011913, -0.099600, -0.35548", \
+                        "0.031847, 0.030693, 0.027310, 0.017281, -0.012513, -0.10020, -0.35608", \
+                        "0.031410, 0.030261, 0.026872, 0.016844, -0.012959, -0.10065, -0.35652", \
+                        "0.031430, 0.030280, 0.026890, 0.016859, -0.012946, -0.10064, -0.35651", \
+                        "0.032423, 0.031264, 0.027876, 0.017841, -0.011975, -0.099660, -0.35553");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.082890, 0.091632, 0.11526, 0.17731, 0.34737, 0.83632, 2.2580", \
-                        "0.089417, 0.098175, 0.12175, 0.18381, 0.35390, 0.84286, 2.2646", \
-                        "0.10477, 0.11348, 0.13689, 0.19882, 0.36903, 0.85814, 2.2799", \
-                        "0.14098, 0.14953, 0.17265, 0.23434, 0.40473, 0.89423, 2.3163", \
-                        "0.21956, 0.22833, 0.25154, 0.31290, 0.48327, 0.97318, 2.3955", \
-                        "0.37180, 0.38167, 0.40640, 0.46863, 0.63894, 1.1288, 2.5516", \
-                        "0.68237, 0.69517, 0.72347, 0.78746, 0.95761, 1.4477, 2.8705");
+                    values ("0.093353, 0.10287, 0.12806, 0.19336, 0.37431, 0.89637, 2.4150", \
+                        "0.099975, 0.10947, 0.13465, 0.19999, 0.38100, 0.90304, 2.4216", \
+                        "0.11530, 0.12474, 0.14978, 0.21511, 0.39622, 0.91842, 2.4370", \
+                        "0.15123, 0.16054, 0.18529, 0.25050, 0.43198, 0.95453, 2.4733", \
+                        "0.23015, 0.23956, 0.26428, 0.32926, 0.51085, 1.0338, 2.5529", \
+                        "0.38298, 0.39307, 0.41889, 0.48447, 0.66608, 1.1892, 2.7087", \
+                        "0.68745, 0.69949, 0.72773, 0.79436, 0.97569, 1.4992, 3.0189");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.53374, 0.54433, 0.56753, 0.61219, 0.69590, 0.87137, 1.3217", \
-                        "0.53579, 0.54647, 0.56973, 0.61435, 0.69806, 0.87358, 1.3239", \
-                        "0.54694, 0.55755, 0.58071, 0.62534, 0.70904, 0.88454, 1.3349", \
-                        "0.58285, 0.59340, 0.61656, 0.66115, 0.74477, 0.92028, 1.3707", \
-                        "0.67608, 0.68664, 0.70974, 0.75429, 0.83788, 1.0133, 1.4637", \
-                        "0.89694, 0.90748, 0.93057, 0.97514, 1.0587, 1.2340, 1.6843", \
-                        "1.3467, 1.3573, 1.3804, 1.4250, 1.5086, 1.6840, 2.1340");
+                    values ("0.53069, 0.54096, 0.56371, 0.60888, 0.69627, 0.88518, 1.3795", \
+                        "0.53309, 0.54325, 0.56606, 0.61127, 0.69864, 0.88758, 1.3818", \
+                        "0.54414, 0.55431, 0.57702, 0.62224, 0.70961, 0.89856, 1.3928", \
+                        "0.57939, 0.58955, 0.61228, 0.65743, 0.74476, 0.93371, 1.4279", \
+                        "0.67180, 0.68193, 0.70459, 0.74968, 0.83696, 1.0258, 1.5202", \
+                        "0.89040, 0.90054, 0.92324, 0.96829, 1.0556, 1.2443, 1.7385", \
+                        "1.3296, 1.3397, 1.3624, 1.4075, 1.4947, 1.6835, 2.1777");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.030574, 0.040381, 0.068037, 0.14591, 0.37487, 1.0472, 3.0074", \
-                        "0.030662, 0.040370, 0.068046, 0.14584, 0.37485, 1.0472, 3.0074", \
-                        "0.030688, 0.040396, 0.068051, 0.14593, 0.37497, 1.0471, 3.0074", \
-                        "0.030711, 0.040360, 0.067956, 0.14571, 0.37480, 1.0472, 3.0072", \
-                        "0.032869, 0.042117, 0.068722, 0.14577, 0.37493, 1.0471, 3.0073", \
-                        "0.040615, 0.048948, 0.073816, 0.14815, 0.37536, 1.0473, 3.0075", \
-                        "0.057932, 0.064464, 0.085032, 0.15276, 0.37665, 1.0479, 3.0074");
+                    values ("0.037550, 0.047809, 0.076683, 0.15968, 0.40606, 1.1283, 3.2333", \
+                        "0.037603, 0.047779, 0.076679, 0.15960, 0.40610, 1.1284, 3.2332", \
+                        "0.037634, 0.047726, 0.076604, 0.15951, 0.40594, 1.1283, 3.2333", \
+                        "0.037558, 0.047727, 0.076532, 0.15955, 0.40596, 1.1284, 3.2331", \
+                        "0.039325, 0.049030, 0.077185, 0.15955, 0.40609, 1.1283, 3.2333", \
+                        "0.045666, 0.054536, 0.081181, 0.16150, 0.40638, 1.1284, 3.2334", \
+                        "0.059366, 0.066668, 0.089739, 0.16477, 0.40778, 1.1290, 3.2333");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052986, 0.058161, 0.070591, 0.098283, 0.16449, 0.34735, 0.91310", \
-                        "0.052969, 0.058141, 0.070444, 0.098229, 0.16445, 0.34732, 0.91306", \
-                        "0.052969, 0.058158, 0.070521, 0.098213, 0.16450, 0.34736, 0.91312", \
-                        "0.053100, 0.058109, 0.070575, 0.098300, 0.16456, 0.34736, 0.91307", \
-                        "0.053104, 0.058159, 0.070424, 0.098285, 0.16454, 0.34733, 0.91308", \
-                        "0.053003, 0.058157, 0.070530, 0.098280, 0.16456, 0.34730, 0.91299", \
-                        "0.052866, 0.058063, 0.070428, 0.098286, 0.16458, 0.34734, 0.91301");
+                    values ("0.058165, 0.063088, 0.075461, 0.10494, 0.17901, 0.38873, 1.0346", \
+                        "0.058114, 0.063059, 0.075427, 0.10490, 0.17905, 0.38873, 1.0346", \
+                        "0.058161, 0.063085, 0.075404, 0.10487, 0.17906, 0.38875, 1.0346", \
+                        "0.057999, 0.063089, 0.075451, 0.10495, 0.17903, 0.38879, 1.0346", \
+                        "0.058319, 0.063057, 0.075397, 0.10487, 0.17901, 0.38873, 1.0345", \
+                        "0.058054, 0.063059, 0.075400, 0.10495, 0.17907, 0.38880, 1.0346", \
+                        "0.058075, 0.062965, 0.075456, 0.10488, 0.17906, 0.38873, 1.0343");
                 }
             }
         }

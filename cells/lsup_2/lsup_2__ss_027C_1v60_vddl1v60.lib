@@ -58,7 +58,7 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v60") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.016933;
+            value : 0.016932;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045097;
-            rise_capacitance : 0.0045070;
-            fall_capacitance : 0.0045124;
+            capacitance : 0.0045500;
+            rise_capacitance : 0.0045505;
+            fall_capacitance : 0.0045496;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.15075;
+            max_capacitance : 0.13699;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.068487, 0.077032, 0.10015, 0.16144, 0.33098, 0.81973, 2.2413", \
-                        "0.074370, 0.082867, 0.10591, 0.16721, 0.33682, 0.82564, 2.2473", \
-                        "0.088039, 0.096377, 0.11922, 0.18047, 0.35042, 0.83943, 2.2612", \
-                        "0.11848, 0.12674, 0.14934, 0.21043, 0.38066, 0.87006, 2.2920", \
-                        "0.17324, 0.18191, 0.20500, 0.26625, 0.43644, 0.92616, 2.3485", \
-                        "0.27036, 0.28002, 0.30438, 0.36642, 0.53700, 1.0269, 2.4495", \
-                        "0.45571, 0.46792, 0.49551, 0.55915, 0.72935, 1.2197, 2.6425");
+                    values ("0.078957, 0.088275, 0.11298, 0.17763, 0.35827, 0.88018, 2.3987", \
+                        "0.084853, 0.094143, 0.11880, 0.18351, 0.36419, 0.88609, 2.4046", \
+                        "0.098403, 0.10754, 0.13206, 0.19688, 0.37788, 0.89996, 2.4186", \
+                        "0.12856, 0.13763, 0.16195, 0.22680, 0.40816, 0.93064, 2.4494", \
+                        "0.18386, 0.19322, 0.21798, 0.28296, 0.46446, 0.98732, 2.5064", \
+                        "0.28218, 0.29220, 0.31779, 0.38326, 0.56532, 1.0884, 2.6077", \
+                        "0.46536, 0.47699, 0.50467, 0.57108, 0.75257, 1.2764, 2.7961");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.46611, 0.47682, 0.50006, 0.54472, 0.62841, 0.80389, 1.2543", \
-                        "0.46614, 0.47675, 0.50001, 0.54468, 0.62834, 0.80385, 1.2542", \
-                        "0.47517, 0.48571, 0.50888, 0.55352, 0.63711, 0.81264, 1.2629", \
-                        "0.50799, 0.51856, 0.54166, 0.58621, 0.66977, 0.84526, 1.2956", \
-                        "0.59243, 0.60308, 0.62618, 0.67073, 0.75432, 0.92981, 1.3801", \
-                        "0.76420, 0.77484, 0.79795, 0.84249, 0.92599, 1.1014, 1.5519", \
-                        "1.0748, 1.0854, 1.1086, 1.1534, 1.2374, 1.4132, 1.8634");
+                    values ("0.46988, 0.48007, 0.50292, 0.54811, 0.63551, 0.82440, 1.3187", \
+                        "0.46991, 0.48012, 0.50294, 0.54819, 0.63560, 0.82450, 1.3188", \
+                        "0.47854, 0.48859, 0.51139, 0.55657, 0.64393, 0.83282, 1.3272", \
+                        "0.51030, 0.52049, 0.54317, 0.58828, 0.67557, 0.86440, 1.3588", \
+                        "0.59371, 0.60379, 0.62647, 0.67158, 0.75884, 0.94775, 1.4422", \
+                        "0.76054, 0.77077, 0.79341, 0.83845, 0.92566, 1.1144, 1.6089", \
+                        "1.0618, 1.0721, 1.0949, 1.1402, 1.2279, 1.4172, 1.9114");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.028965, 0.038767, 0.066504, 0.14479, 0.37430, 1.0469, 3.0072", \
-                        "0.029095, 0.038776, 0.066531, 0.14486, 0.37453, 1.0469, 3.0072", \
-                        "0.029004, 0.038749, 0.066528, 0.14484, 0.37441, 1.0469, 3.0072", \
-                        "0.029354, 0.038877, 0.066441, 0.14479, 0.37451, 1.0469, 3.0071", \
-                        "0.032228, 0.041469, 0.068317, 0.14531, 0.37449, 1.0469, 3.0071", \
-                        "0.038778, 0.047414, 0.072675, 0.14761, 0.37542, 1.0468, 3.0070", \
-                        "0.054741, 0.061899, 0.082889, 0.15186, 0.37663, 1.0478, 3.0071");
+                    values ("0.035984, 0.046262, 0.075371, 0.15892, 0.40580, 1.1281, 3.2330", \
+                        "0.035948, 0.046271, 0.075356, 0.15882, 0.40584, 1.1281, 3.2331", \
+                        "0.036110, 0.046201, 0.075277, 0.15893, 0.40585, 1.1281, 3.2329", \
+                        "0.036277, 0.046316, 0.075305, 0.15880, 0.40573, 1.1281, 3.2332", \
+                        "0.038839, 0.048652, 0.077051, 0.15946, 0.40572, 1.1281, 3.2332", \
+                        "0.044481, 0.053523, 0.080451, 0.16132, 0.40685, 1.1282, 3.2331", \
+                        "0.056914, 0.064573, 0.088027, 0.16413, 0.40771, 1.1292, 3.2333");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052835, 0.058137, 0.070515, 0.098210, 0.16449, 0.34732, 0.91310", \
-                        "0.053076, 0.058109, 0.070420, 0.098229, 0.16451, 0.34729, 0.91307", \
-                        "0.052945, 0.058134, 0.070356, 0.098264, 0.16454, 0.34735, 0.91294", \
-                        "0.053082, 0.058142, 0.070350, 0.098269, 0.16453, 0.34736, 0.91309", \
-                        "0.052858, 0.058143, 0.070411, 0.098212, 0.16456, 0.34735, 0.91306", \
-                        "0.052957, 0.058124, 0.070363, 0.098283, 0.16452, 0.34735, 0.91311", \
-                        "0.053437, 0.058661, 0.070922, 0.098889, 0.16540, 0.34781, 0.91300");
+                    values ("0.058042, 0.062954, 0.075400, 0.10486, 0.17896, 0.38876, 1.0346", \
+                        "0.058123, 0.063108, 0.075348, 0.10486, 0.17907, 0.38873, 1.0344", \
+                        "0.058241, 0.063095, 0.075458, 0.10485, 0.17908, 0.38873, 1.0345", \
+                        "0.058147, 0.063060, 0.075402, 0.10489, 0.17900, 0.38873, 1.0346", \
+                        "0.058168, 0.063152, 0.075308, 0.10493, 0.17904, 0.38868, 1.0344", \
+                        "0.058025, 0.063067, 0.075403, 0.10494, 0.17903, 0.38873, 1.0345", \
+                        "0.058578, 0.063557, 0.075906, 0.10562, 0.17992, 0.38931, 1.0345");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024121, 0.025481, 0.029297, 0.039973, 0.070345, 0.15833, 0.41428", \
-                        "0.024064, 0.025427, 0.029220, 0.039895, 0.070294, 0.15828, 0.41423", \
-                        "0.023951, 0.025281, 0.029048, 0.039718, 0.070163, 0.15820, 0.41417", \
-                        "0.024025, 0.025335, 0.029065, 0.039725, 0.070225, 0.15834, 0.41433", \
-                        "0.025214, 0.026497, 0.030181, 0.040793, 0.071304, 0.15952, 0.41558", \
-                        "0.028581, 0.029833, 0.033462, 0.044003, 0.074474, 0.16273, 0.41890", \
-                        "0.036875, 0.038054, 0.041586, 0.052037, 0.082439, 0.17068, 0.42693");
+                    values ("0.021513, 0.022859, 0.026644, 0.037243, 0.067553, 0.15551, 0.41139", \
+                        "0.021436, 0.022776, 0.026553, 0.037162, 0.067483, 0.15544, 0.41132", \
+                        "0.021345, 0.022663, 0.026417, 0.037046, 0.067423, 0.15541, 0.41130", \
+                        "0.021480, 0.022784, 0.026512, 0.037148, 0.067599, 0.15565, 0.41157", \
+                        "0.022609, 0.023895, 0.027587, 0.038188, 0.068674, 0.15682, 0.41279", \
+                        "0.025687, 0.026938, 0.030580, 0.041128, 0.071586, 0.15980, 0.41586", \
+                        "0.032852, 0.034064, 0.037644, 0.048124, 0.078526, 0.16675, 0.42292");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.038729, 0.037586, 0.034234, 0.024249, -0.0054787, -0.093138, -0.34896", \
-                        "0.037896, 0.036749, 0.033397, 0.023410, -0.0063235, -0.093982, -0.34986", \
-                        "0.037008, 0.035880, 0.032510, 0.022503, -0.0072365, -0.094896, -0.35076", \
-                        "0.036350, 0.035204, 0.031821, 0.021809, -0.0079585, -0.095601, -0.35147", \
-                        "0.035951, 0.034805, 0.031434, 0.021426, -0.0083455, -0.096002, -0.35186", \
-                        "0.036276, 0.035131, 0.031759, 0.021735, -0.0080371, -0.095704, -0.35156", \
-                        "0.037262, 0.036115, 0.032734, 0.022722, -0.0070536, -0.094726, -0.35058");
+                    values ("0.035989, 0.034842, 0.031469, 0.021455, -0.0083257, -0.096018, -0.35191", \
+                        "0.035282, 0.034137, 0.030762, 0.020748, -0.0090370, -0.096725, -0.35261", \
+                        "0.034492, 0.033344, 0.029960, 0.019941, -0.0098558, -0.097545, -0.35342", \
+                        "0.033839, 0.032685, 0.029297, 0.019272, -0.010535, -0.098229, -0.35410", \
+                        "0.033492, 0.032341, 0.028958, 0.018927, -0.010888, -0.098572, -0.35444", \
+                        "0.033766, 0.032613, 0.029232, 0.019197, -0.010628, -0.098328, -0.35418", \
+                        "0.034610, 0.033455, 0.030064, 0.020027, -0.0097965, -0.097491, -0.35335");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_027C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.068487, 0.077032, 0.10015, 0.16144, 0.33098, 0.81973, 2.2413", \
-                        "0.074370, 0.082867, 0.10591, 0.16721, 0.33682, 0.82564, 2.2473", \
-                        "0.088039, 0.096377, 0.11922, 0.18047, 0.35042, 0.83943, 2.2612", \
-                        "0.11848, 0.12674, 0.14934, 0.21043, 0.38066, 0.87006, 2.2920", \
-                        "0.17324, 0.18191, 0.20500, 0.26625, 0.43644, 0.92616, 2.3485", \
-                        "0.27036, 0.28002, 0.30438, 0.36642, 0.53700, 1.0269, 2.4495", \
-                        "0.45571, 0.46792, 0.49551, 0.55915, 0.72935, 1.2197, 2.6425");
+                    values ("0.078957, 0.088275, 0.11298, 0.17763, 0.35827, 0.88018, 2.3987", \
+                        "0.084853, 0.094143, 0.11880, 0.18351, 0.36419, 0.88609, 2.4046", \
+                        "0.098403, 0.10754, 0.13206, 0.19688, 0.37788, 0.89996, 2.4186", \
+                        "0.12856, 0.13763, 0.16195, 0.22680, 0.40816, 0.93064, 2.4494", \
+                        "0.18386, 0.19322, 0.21798, 0.28296, 0.46446, 0.98732, 2.5064", \
+                        "0.28218, 0.29220, 0.31779, 0.38326, 0.56532, 1.0884, 2.6077", \
+                        "0.46536, 0.47699, 0.50467, 0.57108, 0.75257, 1.2764, 2.7961");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.46611, 0.47682, 0.50006, 0.54472, 0.62841, 0.80389, 1.2543", \
-                        "0.46614, 0.47675, 0.50001, 0.54468, 0.62834, 0.80385, 1.2542", \
-                        "0.47517, 0.48571, 0.50888, 0.55352, 0.63711, 0.81264, 1.2629", \
-                        "0.50799, 0.51856, 0.54166, 0.58621, 0.66977, 0.84526, 1.2956", \
-                        "0.59243, 0.60308, 0.62618, 0.67073, 0.75432, 0.92981, 1.3801", \
-                        "0.76420, 0.77484, 0.79795, 0.84249, 0.92599, 1.1014, 1.5519", \
-                        "1.0748, 1.0854, 1.1086, 1.1534, 1.2374, 1.4132, 1.8634");
+                    values ("0.46988, 0.48007, 0.50292, 0.54811, 0.63551, 0.82440, 1.3187", \
+                        "0.46991, 0.48012, 0.50294, 0.54819, 0.63560, 0.82450, 1.3188", \
+                        "0.47854, 0.48859, 0.51139, 0.55657, 0.64393, 0.83282, 1.3272", \
+                        "0.51030, 0.52049, 0.54317, 0.58828, 0.67557, 0.86440, 1.3588", \
+                        "0.59371, 0.60379, 0.62647, 0.67158, 0.75884, 0.94775, 1.4422", \
+                        "0.76054, 0.77077, 0.79341, 0.83845, 0.92566, 1.1144, 1.6089", \
+                        "1.0618, 1.0721, 1.0949, 1.1402, 1.2279, 1.4172, 1.9114");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.028965, 0.038767, 0.066504, 0.14479, 0.37430, 1.0469, 3.0072", \
-                        "0.029095, 0.038776, 0.066531, 0.14486, 0.37453, 1.0469, 3.0072", \
-                        "0.029004, 0.038749, 0.066528, 0.14484, 0.37441, 1.0469, 3.0072", \
-                        "0.029354, 0.038877, 0.066441, 0.14479, 0.37451, 1.0469, 3.0071", \
-                        "0.032228, 0.041469, 0.068317, 0.14531, 0.37449, 1.0469, 3.0071", \
-                        "0.038778, 0.047414, 0.072675, 0.14761, 0.37542, 1.0468, 3.0070", \
-                        "0.054741, 0.061899, 0.082889, 0.15186, 0.37663, 1.0478, 3.0071");
+                    values ("0.035984, 0.046262, 0.075371, 0.15892, 0.40580, 1.1281, 3.2330", \
+                        "0.035948, 0.046271, 0.075356, 0.15882, 0.40584, 1.1281, 3.2331", \
+                        "0.036110, 0.046201, 0.075277, 0.15893, 0.40585, 1.1281, 3.2329", \
+                        "0.036277, 0.046316, 0.075305, 0.15880, 0.40573, 1.1281, 3.2332", \
+                        "0.038839, 0.048652, 0.077051, 0.15946, 0.40572, 1.1281, 3.2332", \
+                        "0.044481, 0.053523, 0.080451, 0.16132, 0.40685, 1.1282, 3.2331", \
+                        "0.056914, 0.064573, 0.088027, 0.16413, 0.40771, 1.1292, 3.2333");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052835, 0.058137, 0.070515, 0.098210, 0.16449, 0.34732, 0.91310", \
-                        "0.053076, 0.058109, 0.070420, 0.098229, 0.16451, 0.34729, 0.91307", \
-                        "0.052945, 0.058134, 0.070356, 0.098264, 0.16454, 0.34735, 0.91294", \
-                        "0.053082, 0.058142, 0.070350, 0.098269, 0.16453, 0.34736, 0.91309", \
-                        "0.052858, 0.058143, 0.070411, 0.098212, 0.16456, 0.34735, 0.91306", \
-                        "0.052957, 0.058124, 0.070363, 0.098283, 0.16452, 0.34735, 0.91311", \
-                        "0.053437, 0.058661, 0.070922, 0.098889, 0.16540, 0.34781, 0.91300");
+                    values ("0.058042, 0.062954, 0.075400, 0.10486, 0.17896, 0.38876, 1.0346", \
+                        "0.058123, 0.063108, 0.075348, 0.10486, 0.17907, 0.38873, 1.0344", \
+                        "0.058241, 0.063095, 0.075458, 0.10485, 0.17908, 0.38873, 1.0345", \
+                        "0.058147, 0.063060, 0.075402, 0.10489, 0.17900, 0.38873, 1.0346", \
+                        "0.058168, 0.063152, 0.075308, 0.10493, 0.17904, 0.38868, 1.0344", \
+                        "0.058025, 0.063067, 0.075403, 0.10494, 0.17903, 0.38873, 1.0345", \
+                        "0.058578, 0.063557, 0.075906, 0.10562, 0.17992, 0.38931, 1.0345");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0043640;
-            rise_capacitance : 0.0043603;
-            fall_capacitance : 0.0043676;
+            capacitance : 0.0044032;
+            rise_capacitance : 0.0044032;
+            fall_capacitance : 0.0044032;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.17880;
+            max_capacitance : 0.16141;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.25179, 0.26920, 0.30714, 0.37616, 0.52011, 0.92159, 2.0874", \
-                        "0.25925, 0.27665, 0.31451, 0.38358, 0.52755, 0.92904, 2.0948", \
-                        "0.27681, 0.29426, 0.33203, 0.40115, 0.54512, 0.94658, 2.1124", \
-                        "0.31893, 0.33633, 0.37413, 0.44323, 0.58709, 0.98861, 2.1545", \
-                        "0.42134, 0.43853, 0.47617, 0.54478, 0.68847, 1.0900, 2.2560", \
-                        "0.67491, 0.69178, 0.72889, 0.79669, 0.93999, 1.3415, 2.5078", \
-                        "1.2944, 1.3115, 1.3483, 1.4157, 1.5582, 1.9593, 3.1257");
+                    values ("0.26209, 0.27799, 0.31291, 0.37961, 0.53129, 0.96063, 2.2079", \
+                        "0.26994, 0.28575, 0.32070, 0.38737, 0.53913, 0.96839, 2.2156", \
+                        "0.28800, 0.30376, 0.33871, 0.40534, 0.55710, 0.98639, 2.2335", \
+                        "0.33049, 0.34613, 0.38101, 0.44759, 0.59926, 1.0287, 2.2759", \
+                        "0.43199, 0.44762, 0.48224, 0.54852, 0.70003, 1.1295, 2.3768", \
+                        "0.68067, 0.69630, 0.73013, 0.79568, 0.94679, 1.3764, 2.6240", \
+                        "1.2858, 1.3011, 1.3347, 1.3998, 1.5503, 1.9794, 3.2273");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.99679, 1.0075, 1.0315, 1.0791, 1.1702, 1.3649, 1.8722", \
-                        "1.0017, 1.0124, 1.0365, 1.0840, 1.1753, 1.3699, 1.8772", \
-                        "1.0145, 1.0253, 1.0494, 1.0971, 1.1882, 1.3829, 1.8902", \
-                        "1.0491, 1.0598, 1.0838, 1.1314, 1.2225, 1.4171, 1.9244", \
-                        "1.1393, 1.1500, 1.1740, 1.2215, 1.3124, 1.5068, 2.0139", \
-                        "1.3612, 1.3719, 1.3959, 1.4434, 1.5343, 1.7288, 2.2356", \
-                        "1.8867, 1.8974, 1.9214, 1.9689, 2.0601, 2.2548, 2.7617");
+                    values ("0.93748, 0.94787, 0.97153, 1.0196, 1.1142, 1.3217, 1.8714", \
+                        "0.94251, 0.95293, 0.97661, 1.0247, 1.1193, 1.3269, 1.8765", \
+                        "0.95581, 0.96617, 0.98988, 1.0380, 1.1326, 1.3401, 1.8898", \
+                        "0.99117, 1.0014, 1.0251, 1.0731, 1.1676, 1.3752, 1.9249", \
+                        "1.0820, 1.0922, 1.1159, 1.1638, 1.2582, 1.4655, 2.0150", \
+                        "1.3039, 1.3141, 1.3377, 1.3857, 1.4801, 1.6876, 2.2367", \
+                        "1.8281, 1.8384, 1.8621, 1.9101, 2.0048, 2.2124, 2.7615");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.079616, 0.089734, 0.11062, 0.15586, 0.32493, 0.88647, 2.5397", \
-                        "0.079508, 0.089691, 0.11074, 0.15593, 0.32483, 0.88644, 2.5396", \
-                        "0.079533, 0.089681, 0.11062, 0.15581, 0.32490, 0.88643, 2.5397", \
-                        "0.079548, 0.089584, 0.11035, 0.15584, 0.32483, 0.88639, 2.5400", \
-                        "0.079137, 0.089230, 0.10981, 0.15535, 0.32476, 0.88645, 2.5399", \
-                        "0.078299, 0.088273, 0.10906, 0.15471, 0.32473, 0.88647, 2.5399", \
-                        "0.081569, 0.090824, 0.11112, 0.15562, 0.32489, 0.88636, 2.5400");
+                    values ("0.079958, 0.088448, 0.10782, 0.15946, 0.35079, 0.96136, 2.7506", \
+                        "0.079873, 0.088584, 0.10777, 0.15940, 0.35093, 0.96140, 2.7507", \
+                        "0.079892, 0.088528, 0.10769, 0.15928, 0.35094, 0.96154, 2.7506", \
+                        "0.079769, 0.088441, 0.10769, 0.15912, 0.35092, 0.96145, 2.7506", \
+                        "0.079428, 0.087976, 0.10727, 0.15915, 0.35086, 0.96157, 2.7505", \
+                        "0.077880, 0.086391, 0.10564, 0.15844, 0.35093, 0.96163, 2.7507", \
+                        "0.080826, 0.088228, 0.10696, 0.15918, 0.35102, 0.96172, 2.7507");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052731, 0.058777, 0.072944, 0.10450, 0.18036, 0.39241, 1.0473", \
-                        "0.052809, 0.058746, 0.072964, 0.10449, 0.18036, 0.39230, 1.0475", \
-                        "0.052778, 0.058749, 0.072949, 0.10453, 0.18036, 0.39238, 1.0471", \
-                        "0.052761, 0.058692, 0.072951, 0.10451, 0.18037, 0.39237, 1.0472", \
-                        "0.052800, 0.058755, 0.072972, 0.10452, 0.18040, 0.39241, 1.0475", \
-                        "0.052764, 0.058770, 0.072965, 0.10455, 0.18038, 0.39242, 1.0475", \
-                        "0.052696, 0.058699, 0.072934, 0.10454, 0.18039, 0.39232, 1.0474");
+                    values ("0.057680, 0.063498, 0.077700, 0.11132, 0.19559, 0.43596, 1.1733", \
+                        "0.057669, 0.063507, 0.077714, 0.11132, 0.19558, 0.43592, 1.1733", \
+                        "0.057683, 0.063434, 0.077779, 0.11133, 0.19557, 0.43582, 1.1734", \
+                        "0.057645, 0.063451, 0.077715, 0.11133, 0.19559, 0.43598, 1.1734", \
+                        "0.057579, 0.063434, 0.077768, 0.11135, 0.19561, 0.43596, 1.1735", \
+                        "0.057649, 0.063433, 0.077742, 0.11132, 0.19551, 0.43599, 1.1735", \
+                        "0.057637, 0.063402, 0.077721, 0.11132, 0.19551, 0.43582, 1.1734");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.035901, 0.036933, 0.040204, 0.050505, 0.080942, 0.16921, 0.42531", \
-                        "0.035841, 0.036874, 0.040146, 0.050459, 0.080932, 0.16916, 0.42526", \
-                        "0.035770, 0.036798, 0.040075, 0.050384, 0.080847, 0.16908, 0.42519", \
-                        "0.035809, 0.036834, 0.040112, 0.050418, 0.080855, 0.16911, 0.42522", \
-                        "0.036329, 0.037352, 0.040636, 0.050926, 0.081341, 0.16960, 0.42576", \
-                        "0.039506, 0.040533, 0.043808, 0.054046, 0.084366, 0.17263, 0.42886", \
-                        "0.051326, 0.052338, 0.055546, 0.065672, 0.095831, 0.18394, 0.44025");
+                    values ("0.031569, 0.032684, 0.036134, 0.046569, 0.077056, 0.16525, 0.42129", \
+                        "0.031510, 0.032628, 0.036074, 0.046507, 0.076997, 0.16519, 0.42123", \
+                        "0.031444, 0.032560, 0.035993, 0.046436, 0.076924, 0.16512, 0.42116", \
+                        "0.031484, 0.032594, 0.036036, 0.046471, 0.076948, 0.16516, 0.42121", \
+                        "0.032010, 0.033121, 0.036556, 0.046978, 0.077426, 0.16566, 0.42174", \
+                        "0.034781, 0.035894, 0.039316, 0.049685, 0.080041, 0.16830, 0.42446", \
+                        "0.044944, 0.046041, 0.049406, 0.059660, 0.089883, 0.17802, 0.43426");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.043104, 0.041899, 0.038423, 0.028343, -0.0013997, -0.088973, -0.34478", \
-                        "0.042922, 0.041718, 0.038244, 0.028158, -0.0015664, -0.089135, -0.34496", \
-                        "0.042582, 0.041378, 0.037908, 0.027821, -0.0019035, -0.089476, -0.34531", \
-                        "0.042075, 0.040861, 0.037390, 0.027295, -0.0024471, -0.090018, -0.34581", \
-                        "0.041471, 0.040262, 0.036784, 0.026689, -0.0030610, -0.090629, -0.34645", \
-                        "0.040944, 0.039738, 0.036255, 0.026165, -0.0036083, -0.091165, -0.34698", \
-                        "0.040573, 0.039355, 0.035878, 0.025774, -0.0039757, -0.091531, -0.34733");
+                    values ("0.038503, 0.037295, 0.033822, 0.023720, -0.0060539, -0.093666, -0.34951", \
+                        "0.038333, 0.037128, 0.033660, 0.023558, -0.0062164, -0.093832, -0.34968", \
+                        "0.038032, 0.036831, 0.033358, 0.023263, -0.0065110, -0.094134, -0.34997", \
+                        "0.037587, 0.036385, 0.032909, 0.022807, -0.0069817, -0.094589, -0.35043", \
+                        "0.037074, 0.035864, 0.032390, 0.022282, -0.0075085, -0.095120, -0.35095", \
+                        "0.036611, 0.035399, 0.031921, 0.021806, -0.0079843, -0.095588, -0.35142", \
+                        "0.036330, 0.035125, 0.031649, 0.021546, -0.0082378, -0.095843, -0.35166");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.25179, 0.26920, 0.30714, 0.37616, 0.52011, 0.92159, 2.0874", \
-                        "0.25925, 0.27665, 0.31451, 0.38358, 0.52755, 0.92904, 2.0948", \
-                        "0.27681, 0.29426, 0.33203, 0.40115, 0.54512, 0.94658, 2.1124", \
-                        "0.31893, 0.33633, 0.37413, 0.44323, 0.58709, 0.98861, 2.1545", \
-                        "0.42134, 0.43853, 0.47617, 0.54478, 0.68847, 1.0900, 2.2560", \
-                        "0.67491, 0.69178, 0.72889, 0.79669, 0.93999, 1.3415, 2.5078", \
-                        "1.2944, 1.3115, 1.3483, 1.4157, 1.5582, 1.9593, 3.1257");
+                    values ("0.26209, 0.27799, 0.31291, 0.37961, 0.53129, 0.96063, 2.2079", \
+                        "0.26994, 0.28575, 0.32070, 0.38737, 0.53913, 0.96839, 2.2156", \
+                        "0.28800, 0.30376, 0.33871, 0.40534, 0.55710, 0.98639, 2.2335", \
+                        "0.33049, 0.34613, 0.38101, 0.44759, 0.59926, 1.0287, 2.2759", \
+                        "0.43199, 0.44762, 0.48224, 0.54852, 0.70003, 1.1295, 2.3768", \
+                        "0.68067, 0.69630, 0.73013, 0.79568, 0.94679, 1.3764, 2.6240", \
+                        "1.2858, 1.3011, 1.3347, 1.3998, 1.5503, 1.9794, 3.2273");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.99679, 1.0075, 1.0315, 1.0791, 1.1702, 1.3649, 1.8722", \
-                        "1.0017, 1.0124, 1.0365, 1.0840, 1.1753, 1.3699, 1.8772", \
-                        "1.0145, 1.0253, 1.0494, 1.0971, 1.1882, 1.3829, 1.8902", \
-                        "1.0491, 1.0598, 1.0838, 1.1314, 1.2225, 1.4171, 1.9244", \
-                        "1.1393, 1.1500, 1.1740, 1.2215, 1.3124, 1.5068, 2.0139", \
-                        "1.3612, 1.3719, 1.3959, 1.4434, 1.5343, 1.7288, 2.2356", \
-                        "1.8867, 1.8974, 1.9214, 1.9689, 2.0601, 2.2548, 2.7617");
+                    values ("0.93748, 0.94787, 0.97153, 1.0196, 1.1142, 1.3217, 1.8714", \
+                        "0.94251, 0.95293, 0.97661, 1.0247, 1.1193, 1.3269, 1.8765", \
+                        "0.95581, 0.96617, 0.98988, 1.0380, 1.1326, 1.3401, 1.8898", \
+                        "0.99117, 1.0014, 1.0251, 1.0731, 1.1676, 1.3752, 1.9249", \
+                        "1.0820, 1.0922, 1.1159, 1.1638, 1.2582, 1.4655, 2.0150", \
+                        "1.3039, 1.3141, 1.3377, 1.3857, 1.4801, 1.6876, 2.2367", \
+                        "1.8281, 1.8384, 1.8621, 1.9101, 2.0048, 2.2124, 2.7615");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.079616, 0.089734, 0.11062, 0.15586, 0.32493, 0.88647, 2.5397", \
-                        "0.079508, 0.089691, 0.11074, 0.15593, 0.32483, 0.88644, 2.5396", \
-                        "0.079533, 0.089681, 0.11062, 0.15581, 0.32490, 0.88643, 2.5397", \
-                        "0.079548, 0.089584, 0.11035, 0.15584, 0.32483, 0.88639, 2.5400", \
-                        "0.079137, 0.089230, 0.10981, 0.15535, 0.32476, 0.88645, 2.5399", \
-                        "0.078299, 0.088273, 0.10906, 0.15471, 0.32473, 0.88647, 2.5399", \
-                        "0.081569, 0.090824, 0.11112, 0.15562, 0.32489, 0.88636, 2.5400");
+                    values ("0.079958, 0.088448, 0.10782, 0.15946, 0.35079, 0.96136, 2.7506", \
+                        "0.079873, 0.088584, 0.10777, 0.15940, 0.35093, 0.96140, 2.7507", \
+                        "0.079892, 0.088528, 0.10769, 0.15928, 0.35094, 0.96154, 2.7506", \
+                        "0.079769, 0.088441, 0.10769, 0.15912, 0.35092, 0.96145, 2.7506", \
+                        "0.079428, 0.087976, 0.10727, 0.15915, 0.35086, 0.96157, 2.7505", \
+                        "0.077880, 0.086391, 0.10564, 0.15844, 0.35093, 0.96163, 2.7507", \
+                        "0.080826, 0.088228, 0.10696, 0.15918, 0.35102, 0.96172, 2.7507");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052731, 0.058777, 0.072944, 0.10450, 0.18036, 0.39241, 1.0473", \
-                        "0.052809, 0.058746, 0.072964, 0.10449, 0.18036, 0.39230, 1.0475", \
-                        "0.052778, 0.058749, 0.072949, 0.10453, 0.18036, 0.39238, 1.0471", \
-                        "0.052761, 0.058692, 0.072951, 0.10451, 0.18037, 0.39237, 1.0472", \
-                        "0.052800, 0.058755, 0.072972, 0.10452, 0.18040, 0.39241, 1.0475", \
-                        "0.052764, 0.058770, 0.072965, 0.10455, 0.18038, 0.39242, 1.0475", \
-                        "0.052696, 0.058699, 0.072934, 0.10454, 0.18039, 0.39232, 1.0474");
+                    values ("0.057680, 0.063498, 0.077700, 0.11132, 0.19559, 0.43596, 1.1733", \
+                        "0.057669, 0.063507, 0.077714, 0.11132, 0.19558, 0.43592, 1.1733", \
+                        "0.057683, 0.063434, 0.077779, 0.11133, 0.19557, 0.43582, 1.1734", \
+                        "0.057645, 0.063451, 0.077715, 0.11133, 0.19559, 0.43598, 1.1734", \
+                        "0.057579, 0.063434, 0.077768, 0.11135, 0.19561, 0.43596, 1.1735", \
+                        "0.057649, 0.063433, 0.077742, 0.11132, 0.19551, 0.43599, 1.1735", \
+                        "0.057637, 0.063402, 0.077721, 0.11132, 0.19551, 0.43582, 1.1734");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044662;
-            rise_capacitance : 0.0044678;
-            fall_capacitance : 0.0044647;
+            capacitance : 0.0045058;
+            rise_capacitance : 0.0045062;
+            fall_capacitance : 0.0045054;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.17892;
+            max_capacitance : 0.16149;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.11289, 0.12165, 0.14375, 0.19834, 0.33966, 0.74108, 1.9068", \
-                        "0.11974, 0.12849, 0.15056, 0.20518, 0.34651, 0.74793, 1.9136", \
-                        "0.13585, 0.14460, 0.16664, 0.22119, 0.36252, 0.76400, 1.9297", \
-                        "0.17431, 0.18302, 0.20494, 0.25924, 0.40053, 0.80217, 1.9680", \
-                        "0.26731, 0.27591, 0.29756, 0.35142, 0.49266, 0.89462, 2.0608", \
-                        "0.47163, 0.48225, 0.50628, 0.56093, 0.70161, 1.1036, 2.2700", \
-                        "0.89647, 0.91171, 0.94339, 1.0034, 1.1442, 1.5456, 2.7121");
+                    values ("0.12185, 0.13105, 0.15435, 0.21149, 0.36149, 0.79056, 2.0375", \
+                        "0.12883, 0.13806, 0.16135, 0.21850, 0.36850, 0.79758, 2.0446", \
+                        "0.14507, 0.15428, 0.17754, 0.23465, 0.38471, 0.81381, 2.0608", \
+                        "0.18341, 0.19257, 0.21570, 0.27261, 0.42269, 0.85199, 2.0991", \
+                        "0.27578, 0.28478, 0.30757, 0.36413, 0.51421, 0.94392, 2.1913", \
+                        "0.47973, 0.48999, 0.51426, 0.57126, 0.72097, 1.1508, 2.3984", \
+                        "0.89567, 0.90965, 0.93972, 1.0005, 1.1503, 1.5798, 2.8277");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.57202, 0.58280, 0.60676, 0.65429, 0.74540, 0.94010, 1.4473", \
-                        "0.57585, 0.58658, 0.61062, 0.65811, 0.74925, 0.94398, 1.4512", \
-                        "0.58745, 0.59818, 0.62214, 0.66972, 0.76080, 0.95551, 1.4628", \
-                        "0.62089, 0.63162, 0.65559, 0.70305, 0.79413, 0.98886, 1.4961", \
-                        "0.70810, 0.71873, 0.74268, 0.79012, 0.88106, 1.0757, 1.5829", \
-                        "0.91631, 0.92701, 0.95099, 0.99844, 1.0894, 1.2839, 1.7912", \
-                        "1.3360, 1.3467, 1.3706, 1.4181, 1.5091, 1.7037, 2.2106");
+                    values ("0.56140, 0.57183, 0.59545, 0.64349, 0.73811, 0.94574, 1.4953", \
+                        "0.56522, 0.57564, 0.59928, 0.64737, 0.74202, 0.94963, 1.4992", \
+                        "0.57692, 0.58732, 0.61096, 0.65903, 0.75368, 0.96129, 1.5109", \
+                        "0.61028, 0.62062, 0.64426, 0.69232, 0.78685, 0.99454, 1.5441", \
+                        "0.69684, 0.70720, 0.73083, 0.77880, 0.87330, 1.0809, 1.6302", \
+                        "0.90338, 0.91362, 0.93719, 0.98522, 1.0798, 1.2872, 1.8367", \
+                        "1.3091, 1.3195, 1.3431, 1.3910, 1.4855, 1.6931, 2.2422");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.035034, 0.042957, 0.065691, 0.12961, 0.31925, 0.88506, 2.5389", \
-                        "0.035078, 0.042930, 0.065766, 0.12964, 0.31931, 0.88509, 2.5389", \
-                        "0.035087, 0.042978, 0.065715, 0.12953, 0.31937, 0.88496, 2.5389", \
-                        "0.035071, 0.042908, 0.065651, 0.12962, 0.31931, 0.88515, 2.5389", \
-                        "0.035763, 0.043593, 0.065950, 0.12961, 0.31934, 0.88497, 2.5389", \
-                        "0.048440, 0.055346, 0.073908, 0.13219, 0.31960, 0.88527, 2.5386", \
-                        "0.073310, 0.080304, 0.095490, 0.14331, 0.32196, 0.88539, 2.5391");
+                    values ("0.040868, 0.049160, 0.073098, 0.14135, 0.34746, 0.96060, 2.7496", \
+                        "0.040713, 0.049196, 0.073055, 0.14113, 0.34746, 0.96056, 2.7497", \
+                        "0.040864, 0.049214, 0.073158, 0.14118, 0.34746, 0.96061, 2.7498", \
+                        "0.040683, 0.049162, 0.073092, 0.14125, 0.34745, 0.96057, 2.7498", \
+                        "0.041105, 0.049356, 0.073134, 0.14121, 0.34730, 0.96057, 2.7496", \
+                        "0.051647, 0.058395, 0.079296, 0.14316, 0.34754, 0.96048, 2.7498", \
+                        "0.073810, 0.079862, 0.096784, 0.15169, 0.34954, 0.96101, 2.7500");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052634, 0.058638, 0.072642, 0.10429, 0.18016, 0.39230, 1.0473", \
-                        "0.052492, 0.058559, 0.072768, 0.10424, 0.18017, 0.39218, 1.0471", \
-                        "0.052591, 0.058597, 0.072728, 0.10435, 0.18020, 0.39233, 1.0472", \
-                        "0.052631, 0.058565, 0.072741, 0.10439, 0.18019, 0.39222, 1.0473", \
-                        "0.052598, 0.058483, 0.072659, 0.10425, 0.18019, 0.39220, 1.0474", \
-                        "0.052579, 0.058475, 0.072751, 0.10431, 0.18015, 0.39223, 1.0474", \
-                        "0.052618, 0.058557, 0.072753, 0.10436, 0.18025, 0.39233, 1.0475");
+                    values ("0.057582, 0.063433, 0.077718, 0.11122, 0.19552, 0.43595, 1.1734", \
+                        "0.057520, 0.063451, 0.077702, 0.11116, 0.19553, 0.43594, 1.1731", \
+                        "0.057588, 0.063448, 0.077713, 0.11124, 0.19552, 0.43597, 1.1734", \
+                        "0.057594, 0.063395, 0.077609, 0.11124, 0.19553, 0.43596, 1.1732", \
+                        "0.057611, 0.063422, 0.077709, 0.11121, 0.19544, 0.43597, 1.1731", \
+                        "0.057592, 0.063435, 0.077606, 0.11125, 0.19554, 0.43597, 1.1735", \
+                        "0.057535, 0.063414, 0.077679, 0.11117, 0.19552, 0.43597, 1.1737");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.027222, 0.028489, 0.032203, 0.042901, 0.073440, 0.16153, 0.41756", \
-                        "0.027168, 0.028431, 0.032151, 0.042863, 0.073393, 0.16150, 0.41752", \
-                        "0.027140, 0.028423, 0.032122, 0.042817, 0.073351, 0.16147, 0.41747", \
-                        "0.027306, 0.028567, 0.032241, 0.042896, 0.073429, 0.16159, 0.41763", \
-                        "0.028681, 0.029913, 0.033525, 0.044124, 0.074631, 0.16288, 0.41900", \
-                        "0.033917, 0.035083, 0.038600, 0.049045, 0.079478, 0.16777, 0.42399", \
-                        "0.046088, 0.047154, 0.050486, 0.060703, 0.090943, 0.17912, 0.43542");
+                    values ("0.024411, 0.025690, 0.029419, 0.040113, 0.070582, 0.15864, 0.41460", \
+                        "0.024354, 0.025634, 0.029364, 0.040060, 0.070532, 0.15859, 0.41455", \
+                        "0.024316, 0.025598, 0.029322, 0.040013, 0.070492, 0.15857, 0.41452", \
+                        "0.024498, 0.025772, 0.029470, 0.040117, 0.070613, 0.15872, 0.41470", \
+                        "0.025795, 0.027037, 0.030682, 0.041273, 0.071775, 0.15998, 0.41603", \
+                        "0.030466, 0.031662, 0.035218, 0.045698, 0.076132, 0.16439, 0.42054", \
+                        "0.040852, 0.041983, 0.045412, 0.055715, 0.085991, 0.17418, 0.43042");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.036794, 0.035590, 0.032121, 0.022062, -0.0076344, -0.095222, -0.35106", \
-                        "0.036471, 0.035242, 0.031808, 0.021740, -0.0079238, -0.095557, -0.35141", \
-                        "0.035973, 0.034769, 0.031304, 0.021227, -0.0084797, -0.096046, -0.35188", \
-                        "0.035410, 0.034200, 0.030735, 0.020662, -0.0090509, -0.096631, -0.35246", \
-                        "0.034925, 0.033715, 0.030238, 0.020174, -0.0095584, -0.097147, -0.35297", \
-                        "0.034795, 0.033591, 0.030112, 0.020040, -0.0096937, -0.097279, -0.35310", \
-                        "0.036322, 0.035105, 0.031648, 0.021573, -0.0081623, -0.095750, -0.35157");
+                    values ("0.033790, 0.032589, 0.029123, 0.019039, -0.010714, -0.098340, -0.35420", \
+                        "0.033503, 0.032302, 0.028839, 0.018760, -0.010997, -0.098625, -0.35448", \
+                        "0.033064, 0.031867, 0.028399, 0.018320, -0.011443, -0.099071, -0.35492", \
+                        "0.032556, 0.031353, 0.027885, 0.017794, -0.011974, -0.099596, -0.35545", \
+                        "0.032108, 0.030902, 0.027427, 0.017341, -0.012437, -0.10006, -0.35591", \
+                        "0.032070, 0.030866, 0.027395, 0.017306, -0.012473, -0.10010, -0.35594", \
+                        "0.033404, 0.032198, 0.028733, 0.018639, -0.011148, -0.098774, -0.35461");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.11289, 0.12165, 0.14375, 0.19834, 0.33966, 0.74108, 1.9068", \
-                        "0.11974, 0.12849, 0.15056, 0.20518, 0.34651, 0.74793, 1.9136", \
-                        "0.13585, 0.14460, 0.16664, 0.22119, 0.36252, 0.76400, 1.9297", \
-                        "0.17431, 0.18302, 0.20494, 0.25924, 0.40053, 0.80217, 1.9680", \
-                        "0.26731, 0.27591, 0.29756, 0.35142, 0.49266, 0.89462, 2.0608", \
-                        "0.47163, 0.48225, 0.50628, 0.56093, 0.70161, 1.1036, 2.2700", \
-                        "0.89647, 0.91171, 0.94339, 1.0034, 1.1442, 1.5456, 2.7121");
+                    values ("0.12185, 0.13105, 0.15435, 0.21149, 0.36149, 0.79056, 2.0375", \
+                        "0.12883, 0.13806, 0.16135, 0.21850, 0.36850, 0.79758, 2.0446", \
+                        "0.14507, 0.15428, 0.17754, 0.23465, 0.38471, 0.81381, 2.0608", \
+                        "0.18341, 0.19257, 0.21570, 0.27261, 0.42269, 0.85199, 2.0991", \
+                        "0.27578, 0.28478, 0.30757, 0.36413, 0.51421, 0.94392, 2.1913", \
+                        "0.47973, 0.48999, 0.51426, 0.57126, 0.72097, 1.1508, 2.3984", \
+                        "0.89567, 0.90965, 0.93972, 1.0005, 1.1503, 1.5798, 2.8277");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.57202, 0.58280, 0.60676, 0.65429, 0.74540, 0.94010, 1.4473", \
-                        "0.57585, 0.58658, 0.61062, 0.65811, 0.74925, 0.94398, 1.4512", \
-                        "0.58745, 0.59818, 0.62214, 0.66972, 0.76080, 0.95551, 1.4628", \
-                        "0.62089, 0.63162, 0.65559, 0.70305, 0.79413, 0.98886, 1.4961", \
-                        "0.70810, 0.71873, 0.74268, 0.79012, 0.88106, 1.0757, 1.5829", \
-                        "0.91631, 0.92701, 0.95099, 0.99844, 1.0894, 1.2839, 1.7912", \
-                        "1.3360, 1.3467, 1.3706, 1.4181, 1.5091, 1.7037, 2.2106");
+                    values ("0.56140, 0.57183, 0.59545, 0.64349, 0.73811, 0.94574, 1.4953", \
+                        "0.56522, 0.57564, 0.59928, 0.64737, 0.74202, 0.94963, 1.4992", \
+                        "0.57692, 0.58732, 0.61096, 0.65903, 0.75368, 0.96129, 1.5109", \
+                        "0.61028, 0.62062, 0.64426, 0.69232, 0.78685, 0.99454, 1.5441", \
+                        "0.69684, 0.70720, 0.73083, 0.77880, 0.87330, 1.0809, 1.6302", \
+                        "0.90338, 0.91362, 0.93719, 0.98522, 1.0798, 1.2872, 1.8367", \
+                        "1.3091, 1.3195, 1.3431, 1.3910, 1.4855, 1.6931, 2.2422");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.035034, 0.042957, 0.065691, 0.12961, 0.31925, 0.88506, 2.5389", \
-                        "0.035078, 0.042930, 0.065766, 0.12964, 0.31931, 0.88509, 2.5389", \
-                        "0.035087, 0.042978, 0.065715, 0.12953, 0.31937, 0.88496, 2.5389", \
-                        "0.035071, 0.042908, 0.065651, 0.12962, 0.31931, 0.88515, 2.5389", \
-                        "0.035763, 0.043593, 0.065950, 0.12961, 0.31934, 0.88497, 2.5389", \
-                        "0.048440, 0.055346, 0.073908, 0.13219, 0.31960, 0.88527, 2.5386", \
-                        "0.073310, 0.080304, 0.095490, 0.14331, 0.32196, 0.88539, 2.5391");
+                    values ("0.040868, 0.049160, 0.073098, 0.14135, 0.34746, 0.96060, 2.7496", \
+                        "0.040713, 0.049196, 0.073055, 0.14113, 0.34746, 0.96056, 2.7497", \
+                        "0.040864, 0.049214, 0.073158, 0.14118, 0.34746, 0.96061, 2.7498", \
+                        "0.040683, 0.049162, 0.073092, 0.14125, 0.34745, 0.96057, 2.7498", \
+                        "0.041105, 0.049356, 0.073134, 0.14121, 0.34730, 0.96057, 2.7496", \
+                        "0.051647, 0.058395, 0.079296, 0.14316, 0.34754, 0.96048, 2.7498", \
+                        "0.073810, 0.079862, 0.096784, 0.15169, 0.34954, 0.96101, 2.7500");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052634, 0.058638, 0.072642, 0.10429, 0.18016, 0.39230, 1.0473", \
-                        "0.052492, 0.058559, 0.072768, 0.10424, 0.18017, 0.39218, 1.0471", \
-                        "0.052591, 0.058597, 0.072728, 0.10435, 0.18020, 0.39233, 1.0472", \
-                        "0.052631, 0.058565, 0.072741, 0.10439, 0.18019, 0.39222, 1.0473", \
-                        "0.052598, 0.058483, 0.072659, 0.10425, 0.18019, 0.39220, 1.0474", \
-                        "0.052579, 0.058475, 0.072751, 0.10431, 0.18015, 0.39223, 1.0474", \
-                        "0.052618, 0.058557, 0.072753, 0.10436, 0.18025, 0.39233, 1.0475");
+                    values ("0.057582, 0.063433, 0.077718, 0.11122, 0.19552, 0.43595, 1.1734", \
+                        "0.057520, 0.063451, 0.077702, 0.11116, 0.19553, 0.43594, 1.1731", \
+                        "0.057588, 0.063448, 0.077713, 0.11124, 0.19552, 0.43597, 1.1734", \
+                        "0.057594, 0.063395, 0.077609, 0.11124, 0.19553, 0.43596, 1.1732", \
+                        "0.057611, 0.063422, 0.077709, 0.11121, 0.19544, 0.43597, 1.1731", \
+                        "0.057592, 0.063435, 0.077606, 0.11125, 0.19554, 0.43597, 1.1735", \
+                        "0.057535, 0.063414, 0.077679, 0.11117, 0.19552, 0.43597, 1.1737");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045522;
-            rise_capacitance : 0.0045523;
-            fall_capacitance : 0.0045522;
+            capacitance : 0.0045951;
+            rise_capacitance : 0.0045951;
+            fall_capacitance : 0.0045951;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.17894;
+            max_capacitance : 0.16149;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.080328, 0.088023, 0.10833, 0.16088, 0.30112, 0.70223, 1.8678", \
-                        "0.086482, 0.094164, 0.11446, 0.16700, 0.30734, 0.70840, 1.8740", \
-                        "0.10102, 0.10868, 0.12885, 0.18131, 0.32174, 0.72291, 1.8885", \
-                        "0.13543, 0.14295, 0.16288, 0.21511, 0.35571, 0.75716, 1.9230", \
-                        "0.20783, 0.21589, 0.23634, 0.28843, 0.42900, 0.83081, 1.9969", \
-                        "0.34268, 0.35266, 0.37589, 0.42998, 0.57074, 0.97258, 2.1390", \
-                        "0.60902, 0.62340, 0.65350, 0.71222, 0.85312, 1.2549, 2.4213");
+                    values ("0.088498, 0.096885, 0.11872, 0.17419, 0.32344, 0.75225, 1.9991", \
+                        "0.094717, 0.10311, 0.12494, 0.18041, 0.32969, 0.75848, 2.0054", \
+                        "0.10926, 0.11759, 0.13933, 0.19480, 0.34416, 0.77307, 2.0199", \
+                        "0.14347, 0.15164, 0.17313, 0.22847, 0.37809, 0.80732, 2.0544", \
+                        "0.21614, 0.22467, 0.24648, 0.30170, 0.45145, 0.88100, 2.1283", \
+                        "0.35178, 0.36172, 0.38550, 0.44218, 0.59217, 1.0219, 2.2695", \
+                        "0.61404, 0.62748, 0.65612, 0.71599, 0.86579, 1.2958, 2.5436");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.46558, 0.47633, 0.50037, 0.54789, 0.63893, 0.83354, 1.3407", \
-                        "0.46746, 0.47820, 0.50221, 0.54977, 0.64082, 0.83545, 1.3427", \
-                        "0.47685, 0.48756, 0.51153, 0.55907, 0.65011, 0.84472, 1.3520", \
-                        "0.50763, 0.51829, 0.54226, 0.58972, 0.68069, 0.87538, 1.3826", \
-                        "0.58785, 0.59856, 0.62250, 0.66993, 0.76087, 0.95547, 1.4628", \
-                        "0.75057, 0.76123, 0.78517, 0.83261, 0.92350, 1.1180, 1.6253", \
-                        "1.0248, 1.0356, 1.0596, 1.1073, 1.1986, 1.3936, 1.9007");
+                    values ("0.46545, 0.47580, 0.49943, 0.54754, 0.64213, 0.84970, 1.3993", \
+                        "0.46723, 0.47767, 0.50136, 0.54947, 0.64407, 0.85165, 1.4012", \
+                        "0.47650, 0.48688, 0.51054, 0.55858, 0.65322, 0.86076, 1.4104", \
+                        "0.50675, 0.51705, 0.54066, 0.58872, 0.68330, 0.89086, 1.4403", \
+                        "0.58589, 0.59627, 0.61982, 0.66785, 0.76234, 0.96988, 1.5195", \
+                        "0.74276, 0.75310, 0.77672, 0.82468, 0.91913, 1.1266, 1.6761", \
+                        "1.0053, 1.0158, 1.0395, 1.0877, 1.1826, 1.3907, 1.9401");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.028695, 0.036818, 0.060239, 0.12616, 0.31813, 0.88463, 2.5384", \
-                        "0.028707, 0.036864, 0.060278, 0.12612, 0.31805, 0.88461, 2.5382", \
-                        "0.028790, 0.036833, 0.060209, 0.12610, 0.31797, 0.88450, 2.5383", \
-                        "0.028942, 0.037002, 0.060337, 0.12591, 0.31813, 0.88467, 2.5385", \
-                        "0.032997, 0.040541, 0.062352, 0.12635, 0.31817, 0.88452, 2.5384", \
-                        "0.045394, 0.052110, 0.071394, 0.13086, 0.31886, 0.88463, 2.5386", \
-                        "0.069007, 0.075624, 0.091129, 0.14086, 0.32108, 0.88533, 2.5386");
+                    values ("0.034836, 0.043593, 0.068339, 0.13856, 0.34668, 0.96020, 2.7495", \
+                        "0.034787, 0.043582, 0.068321, 0.13854, 0.34670, 0.96021, 2.7494", \
+                        "0.034775, 0.043591, 0.068338, 0.13850, 0.34655, 0.96007, 2.7494", \
+                        "0.035008, 0.043576, 0.068355, 0.13851, 0.34654, 0.96020, 2.7494", \
+                        "0.038450, 0.046597, 0.070095, 0.13880, 0.34674, 0.96016, 2.7495", \
+                        "0.048949, 0.056118, 0.077266, 0.14246, 0.34728, 0.96030, 2.7493", \
+                        "0.069501, 0.075671, 0.092961, 0.14945, 0.34932, 0.96128, 2.7495");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052546, 0.058415, 0.072701, 0.10421, 0.18011, 0.39231, 1.0475", \
-                        "0.052534, 0.058520, 0.072681, 0.10422, 0.18014, 0.39229, 1.0474", \
-                        "0.052520, 0.058530, 0.072665, 0.10428, 0.18016, 0.39229, 1.0472", \
-                        "0.052526, 0.058489, 0.072690, 0.10422, 0.18013, 0.39229, 1.0471", \
-                        "0.052537, 0.058539, 0.072668, 0.10424, 0.18015, 0.39229, 1.0472", \
-                        "0.052534, 0.058484, 0.072695, 0.10424, 0.18019, 0.39232, 1.0471", \
-                        "0.052793, 0.058909, 0.072990, 0.10484, 0.18099, 0.39294, 1.0475");
+                    values ("0.057517, 0.063416, 0.077627, 0.11113, 0.19550, 0.43591, 1.1734", \
+                        "0.057596, 0.063440, 0.077703, 0.11118, 0.19551, 0.43595, 1.1732", \
+                        "0.057566, 0.063341, 0.077665, 0.11123, 0.19542, 0.43583, 1.1731", \
+                        "0.057572, 0.063430, 0.077601, 0.11120, 0.19553, 0.43595, 1.1727", \
+                        "0.057543, 0.063410, 0.077641, 0.11124, 0.19553, 0.43597, 1.1732", \
+                        "0.057548, 0.063397, 0.077671, 0.11119, 0.19543, 0.43567, 1.1735", \
+                        "0.057934, 0.063803, 0.078136, 0.11179, 0.19645, 0.43665, 1.1738");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.025591, 0.026923, 0.030732, 0.041464, 0.071908, 0.15995, 0.41593", \
-                        "0.025545, 0.026878, 0.030673, 0.041404, 0.071859, 0.15990, 0.41588", \
-                        "0.025520, 0.026844, 0.030621, 0.041335, 0.071811, 0.15986, 0.41584", \
-                        "0.025697, 0.026992, 0.030715, 0.041392, 0.071918, 0.16006, 0.41610", \
-                        "0.027323, 0.028584, 0.032235, 0.042853, 0.073388, 0.16163, 0.41772", \
-                        "0.031829, 0.033017, 0.036559, 0.047048, 0.077511, 0.16580, 0.42199", \
-                        "0.042348, 0.043429, 0.046802, 0.057064, 0.087366, 0.17557, 0.43186");
+                    values ("0.022947, 0.024280, 0.028077, 0.038756, 0.069139, 0.15714, 0.41308", \
+                        "0.022879, 0.024214, 0.028007, 0.038690, 0.069078, 0.15708, 0.41302", \
+                        "0.022857, 0.024179, 0.027952, 0.038631, 0.069044, 0.15707, 0.41300", \
+                        "0.023082, 0.024376, 0.028099, 0.038767, 0.069240, 0.15733, 0.41330", \
+                        "0.024623, 0.025884, 0.029554, 0.040175, 0.070680, 0.15887, 0.41489", \
+                        "0.028707, 0.029914, 0.033489, 0.044007, 0.074458, 0.16271, 0.41884", \
+                        "0.037850, 0.038996, 0.042447, 0.052788, 0.083107, 0.17132, 0.42755");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.037965, 0.036772, 0.033323, 0.023276, -0.0064381, -0.094036, -0.34988", \
-                        "0.037428, 0.036211, 0.032767, 0.022733, -0.0069912, -0.094591, -0.35042", \
-                        "0.036709, 0.035504, 0.032038, 0.021988, -0.0077597, -0.095334, -0.35116", \
-                        "0.036031, 0.034822, 0.031347, 0.021298, -0.0084337, -0.096026, -0.35186", \
-                        "0.035610, 0.034401, 0.030929, 0.020862, -0.0088725, -0.096478, -0.35230", \
-                        "0.036101, 0.034889, 0.031415, 0.021344, -0.0083991, -0.095999, -0.35183", \
-                        "0.037548, 0.036339, 0.032870, 0.022799, -0.0069497, -0.094557, -0.35037");
+                    values ("0.035168, 0.033968, 0.030504, 0.020430, -0.0093207, -0.096966, -0.35282", \
+                        "0.034683, 0.033483, 0.030024, 0.019953, -0.0098045, -0.097448, -0.35330", \
+                        "0.034048, 0.032848, 0.029385, 0.019308, -0.010456, -0.098096, -0.35395", \
+                        "0.033415, 0.032216, 0.028750, 0.018675, -0.011098, -0.098744, -0.35459", \
+                        "0.033055, 0.031852, 0.028384, 0.018301, -0.011479, -0.099127, -0.35496", \
+                        "0.033495, 0.032295, 0.028824, 0.018736, -0.011054, -0.098698, -0.35454", \
+                        "0.034748, 0.033550, 0.030077, 0.019984, -0.0098066, -0.097453, -0.35328");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.080328, 0.088023, 0.10833, 0.16088, 0.30112, 0.70223, 1.8678", \
-                        "0.086482, 0.094164, 0.11446, 0.16700, 0.30734, 0.70840, 1.8740", \
-                        "0.10102, 0.10868, 0.12885, 0.18131, 0.32174, 0.72291, 1.8885", \
-                        "0.13543, 0.14295, 0.16288, 0.21511, 0.35571, 0.75716, 1.9230", \
-                        "0.20783, 0.21589, 0.23634, 0.28843, 0.42900, 0.83081, 1.9969", \
-                        "0.34268, 0.35266, 0.37589, 0.42998, 0.57074, 0.97258, 2.1390", \
-                        "0.60902, 0.62340, 0.65350, 0.71222, 0.85312, 1.2549, 2.4213");
+                    values ("0.088498, 0.096885, 0.11872, 0.17419, 0.32344, 0.75225, 1.9991", \
+                        "0.094717, 0.10311, 0.12494, 0.18041, 0.32969, 0.75848, 2.0054", \
+                        "0.10926, 0.11759, 0.13933, 0.19480, 0.34416, 0.77307, 2.0199", \
+                        "0.14347, 0.15164, 0.17313, 0.22847, 0.37809, 0.80732, 2.0544", \
+                        "0.21614, 0.22467, 0.24648, 0.30170, 0.45145, 0.88100, 2.1283", \
+                        "0.35178, 0.36172, 0.38550, 0.44218, 0.59217, 1.0219, 2.2695", \
+                        "0.61404, 0.62748, 0.65612, 0.71599, 0.86579, 1.2958, 2.5436");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.46558, 0.47633, 0.50037, 0.54789, 0.63893, 0.83354, 1.3407", \
-                        "0.46746, 0.47820, 0.50221, 0.54977, 0.64082, 0.83545, 1.3427", \
-                        "0.47685, 0.48756, 0.51153, 0.55907, 0.65011, 0.84472, 1.3520", \
-                        "0.50763, 0.51829, 0.54226, 0.58972, 0.68069, 0.87538, 1.3826", \
-                        "0.58785, 0.59856, 0.62250, 0.66993, 0.76087, 0.95547, 1.4628", \
-                        "0.75057, 0.76123, 0.78517, 0.83261, 0.92350, 1.1180, 1.6253", \
-                        "1.0248, 1.0356, 1.0596, 1.1073, 1.1986, 1.3936, 1.9007");
+                    values ("0.46545, 0.47580, 0.49943, 0.54754, 0.64213, 0.84970, 1.3993", \
+                        "0.46723, 0.47767, 0.50136, 0.54947, 0.64407, 0.85165, 1.4012", \
+                        "0.47650, 0.48688, 0.51054, 0.55858, 0.65322, 0.86076, 1.4104", \
+                        "0.50675, 0.51705, 0.54066, 0.58872, 0.68330, 0.89086, 1.4403", \
+                        "0.58589, 0.59627, 0.61982, 0.66785, 0.76234, 0.96988, 1.5195", \
+                        "0.74276, 0.75310, 0.77672, 0.82468, 0.91913, 1.1266, 1.6761", \
+                        "1.0053, 1.0158, 1.0395, 1.0877, 1.1826, 1.3907, 1.9401");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.028695, 0.036818, 0.060239, 0.12616, 0.31813, 0.88463, 2.5384", \
-                        "0.028707, 0.036864, 0.060278, 0.12612, 0.31805, 0.88461, 2.5382", \
-                        "0.028790, 0.036833, 0.060209, 0.12610, 0.31797, 0.88450, 2.5383", \
-                        "0.028942, 0.037002, 0.060337, 0.12591, 0.31813, 0.88467, 2.5385", \
-                        "0.032997, 0.040541, 0.062352, 0.12635, 0.31817, 0.88452, 2.5384", \
-                        "0.045394, 0.052110, 0.071394, 0.13086, 0.31886, 0.88463, 2.5386", \
-                        "0.069007, 0.075624, 0.091129, 0.14086, 0.32108, 0.88533, 2.5386");
+                    values ("0.034836, 0.043593, 0.068339, 0.13856, 0.34668, 0.96020, 2.7495", \
+                        "0.034787, 0.043582, 0.068321, 0.13854, 0.34670, 0.96021, 2.7494", \
+                        "0.034775, 0.043591, 0.068338, 0.13850, 0.34655, 0.96007, 2.7494", \
+                        "0.035008, 0.043576, 0.068355, 0.13851, 0.34654, 0.96020, 2.7494", \
+                        "0.038450, 0.046597, 0.070095, 0.13880, 0.34674, 0.96016, 2.7495", \
+                        "0.048949, 0.056118, 0.077266, 0.14246, 0.34728, 0.96030, 2.7493", \
+                        "0.069501, 0.075671, 0.092961, 0.14945, 0.34932, 0.96128, 2.7495");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052546, 0.058415, 0.072701, 0.10421, 0.18011, 0.39231, 1.0475", \
-                        "0.052534, 0.058520, 0.072681, 0.10422, 0.18014, 0.39229, 1.0474", \
-                        "0.052520, 0.058530, 0.072665, 0.10428, 0.18016, 0.39229, 1.0472", \
-                        "0.052526, 0.058489, 0.072690, 0.10422, 0.18013, 0.39229, 1.0471", \
-                        "0.052537, 0.058539, 0.072668, 0.10424, 0.18015, 0.39229, 1.0472", \
-                        "0.052534, 0.058484, 0.072695, 0.10424, 0.18019, 0.39232, 1.0471", \
-                        "0.052793, 0.058909, 0.072990, 0.10484, 0.18099, 0.39294, 1.0475");
+                    values ("0.057517, 0.063416, 0.077627, 0.11113, 0.19550, 0.43591, 1.1734", \
+                        "0.057596, 0.063440, 0.077703, 0.11118, 0.19551, 0.43595, 1.1732", \
+                        "0.057566, 0.063341, 0.077665, 0.11123, 0.19542, 0.43583, 1.1731", \
+                        "0.057572, 0.063430, 0.077601, 0.11120, 0.19553, 0.43595, 1.1727", \
+                        "0.057543, 0.063410, 0.077641, 0.11124, 0.19553, 0.43597, 1.1732", \
+                        "0.057548, 0.063397, 0.077671, 0.11119, 0.19543, 0.43567, 1.1735", \
+                        "0.057934, 0.063803, 0.078136, 0.11179, 0.19645, 0.43665, 1.1738");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046241;
-            rise_capacitance : 0.0046245;
-            fall_capacitance : 0.0046236;
+            capacitance : 0.0046680;
+            rise_capacitance : 0.0046680;
+            fall_capacitance : 0.0046679;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.17890;
+            max_capacitance : 0.16147;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.066510, 0.073880, 0.093558, 0.14516, 0.28488, 0.68571, 1.8513", \
-                        "0.072061, 0.079400, 0.099043, 0.15066, 0.29043, 0.69135, 1.8569", \
-                        "0.085094, 0.092337, 0.11177, 0.16339, 0.30334, 0.70442, 1.8700", \
-                        "0.11378, 0.12097, 0.14023, 0.19167, 0.33188, 0.73332, 1.8990", \
-                        "0.16311, 0.17095, 0.19113, 0.24312, 0.38335, 0.78511, 1.9511", \
-                        "0.24504, 0.25460, 0.27719, 0.33079, 0.47159, 0.87356, 2.0398", \
-                        "0.38922, 0.40285, 0.43187, 0.48980, 0.63063, 1.0326, 2.1993");
+                    values ("0.074773, 0.082891, 0.10415, 0.15879, 0.30761, 0.73628, 1.9832", \
+                        "0.080365, 0.088441, 0.10967, 0.16431, 0.31323, 0.74189, 1.9887", \
+                        "0.093311, 0.10128, 0.12239, 0.17714, 0.32622, 0.75506, 2.0020", \
+                        "0.12169, 0.12960, 0.15052, 0.20526, 0.35468, 0.78380, 2.0308", \
+                        "0.17140, 0.17980, 0.20145, 0.25671, 0.40630, 0.83576, 2.0831", \
+                        "0.25459, 0.26423, 0.28764, 0.34403, 0.49419, 0.92408, 2.1716", \
+                        "0.39909, 0.41173, 0.43981, 0.49913, 0.64903, 1.0792, 2.3272");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.42324, 0.43402, 0.45809, 0.50561, 0.59665, 0.79124, 1.2985", \
-                        "0.42308, 0.43386, 0.45789, 0.50545, 0.59648, 0.79108, 1.2984", \
-                        "0.43038, 0.44110, 0.46509, 0.51256, 0.60357, 0.79817, 1.3054", \
-                        "0.45837, 0.46913, 0.49304, 0.54048, 0.63143, 0.82601, 1.3332", \
-                        "0.52535, 0.53600, 0.55994, 0.60737, 0.69830, 0.89289, 1.4002", \
-                        "0.63904, 0.64972, 0.67362, 0.72101, 0.81188, 1.0065, 1.5138", \
-                        "0.81595, 0.82671, 0.85079, 0.89847, 0.98984, 1.1854, 1.6935");
+                    values ("0.42745, 0.43781, 0.46151, 0.50963, 0.60421, 0.81175, 1.3613", \
+                        "0.42719, 0.43760, 0.46135, 0.50948, 0.60409, 0.81165, 1.3612", \
+                        "0.43413, 0.44456, 0.46815, 0.51625, 0.61084, 0.81841, 1.3680", \
+                        "0.46137, 0.47171, 0.49535, 0.54334, 0.63789, 0.84544, 1.3951", \
+                        "0.52591, 0.53627, 0.55991, 0.60790, 0.70239, 0.90995, 1.4595", \
+                        "0.63483, 0.64506, 0.66861, 0.71655, 0.81096, 1.0185, 1.5680", \
+                        "0.80350, 0.81393, 0.83762, 0.88592, 0.98088, 1.1895, 1.7401");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.026622, 0.034718, 0.058278, 0.12480, 0.31735, 0.88445, 2.5380", \
-                        "0.026616, 0.034762, 0.058268, 0.12470, 0.31742, 0.88429, 2.5383", \
-                        "0.026674, 0.034823, 0.058377, 0.12466, 0.31760, 0.88447, 2.5382", \
-                        "0.027474, 0.035302, 0.058506, 0.12452, 0.31751, 0.88442, 2.5381", \
-                        "0.031817, 0.039367, 0.061674, 0.12579, 0.31762, 0.88441, 2.5381", \
-                        "0.042213, 0.049280, 0.069265, 0.12979, 0.31882, 0.88474, 2.5380", \
-                        "0.065306, 0.071893, 0.087903, 0.13892, 0.32116, 0.88582, 2.5387");
+                    values ("0.032924, 0.041676, 0.066607, 0.13741, 0.34623, 0.95996, 2.7492", \
+                        "0.032939, 0.041676, 0.066629, 0.13746, 0.34635, 0.96000, 2.7493", \
+                        "0.032986, 0.041710, 0.066607, 0.13745, 0.34631, 0.96005, 2.7493", \
+                        "0.033393, 0.041995, 0.066706, 0.13747, 0.34624, 0.96007, 2.7491", \
+                        "0.037525, 0.045797, 0.069525, 0.13853, 0.34642, 0.95993, 2.7492", \
+                        "0.046921, 0.054212, 0.075828, 0.14181, 0.34777, 0.96037, 2.7491", \
+                        "0.066808, 0.072908, 0.090550, 0.14830, 0.34899, 0.96145, 2.7497");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052500, 0.058458, 0.072645, 0.10425, 0.18009, 0.39230, 1.0474", \
-                        "0.052454, 0.058481, 0.072660, 0.10420, 0.18011, 0.39220, 1.0472", \
-                        "0.052502, 0.058389, 0.072642, 0.10428, 0.18011, 0.39222, 1.0474", \
-                        "0.052519, 0.058534, 0.072628, 0.10419, 0.18012, 0.39231, 1.0475", \
-                        "0.052497, 0.058386, 0.072661, 0.10419, 0.18016, 0.39228, 1.0474", \
-                        "0.052451, 0.058544, 0.072626, 0.10431, 0.18018, 0.39219, 1.0472", \
-                        "0.052882, 0.058915, 0.073069, 0.10486, 0.18116, 0.39396, 1.0482");
+                    values ("0.057574, 0.063376, 0.077699, 0.11114, 0.19551, 0.43596, 1.1732", \
+                        "0.057607, 0.063311, 0.077689, 0.11119, 0.19551, 0.43591, 1.1731", \
+                        "0.057584, 0.063433, 0.077672, 0.11122, 0.19553, 0.43596, 1.1734", \
+                        "0.057512, 0.063344, 0.077651, 0.11125, 0.19553, 0.43596, 1.1735", \
+                        "0.057579, 0.063400, 0.077608, 0.11116, 0.19552, 0.43587, 1.1732", \
+                        "0.057398, 0.063285, 0.077560, 0.11113, 0.19550, 0.43595, 1.1734", \
+                        "0.058047, 0.063931, 0.078242, 0.11197, 0.19666, 0.43739, 1.1739");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024951, 0.026315, 0.030163, 0.040859, 0.071253, 0.15926, 0.41522", \
-                        "0.024870, 0.026231, 0.030058, 0.040764, 0.071167, 0.15918, 0.41514", \
-                        "0.024778, 0.026114, 0.029910, 0.040610, 0.071062, 0.15911, 0.41509", \
-                        "0.024915, 0.026222, 0.029957, 0.040647, 0.071167, 0.15930, 0.41530", \
-                        "0.026332, 0.027592, 0.031259, 0.041885, 0.072417, 0.16065, 0.41673", \
-                        "0.030273, 0.031475, 0.035047, 0.045550, 0.076032, 0.16432, 0.42048", \
-                        "0.039662, 0.040764, 0.044170, 0.054495, 0.084842, 0.17306, 0.42934");
+                    values ("0.022344, 0.023701, 0.027511, 0.038150, 0.068482, 0.15646, 0.41238", \
+                        "0.022252, 0.023602, 0.027407, 0.038053, 0.068393, 0.15637, 0.41230", \
+                        "0.022176, 0.023506, 0.027281, 0.037945, 0.068338, 0.15634, 0.41228", \
+                        "0.022375, 0.023677, 0.027416, 0.038082, 0.068553, 0.15663, 0.41259", \
+                        "0.023740, 0.025002, 0.028685, 0.039307, 0.069813, 0.15798, 0.41400", \
+                        "0.027390, 0.028610, 0.032203, 0.042727, 0.073193, 0.16144, 0.41755", \
+                        "0.035880, 0.037034, 0.040512, 0.050889, 0.081253, 0.16946, 0.42568");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.040696, 0.039482, 0.036024, 0.025980, -0.0037084, -0.091314, -0.34711", \
-                        "0.039868, 0.038665, 0.035207, 0.025170, -0.0045469, -0.092146, -0.34798", \
-                        "0.038946, 0.037736, 0.034275, 0.024219, -0.0054918, -0.093107, -0.34889", \
-                        "0.038198, 0.036995, 0.033527, 0.023461, -0.0062639, -0.093883, -0.34970", \
-                        "0.038066, 0.036855, 0.033384, 0.023323, -0.0064180, -0.094016, -0.34985", \
-                        "0.038629, 0.037414, 0.033950, 0.023872, -0.0058828, -0.093496, -0.34931", \
-                        "0.040312, 0.039093, 0.035618, 0.025544, -0.0042100, -0.091822, -0.34763");
+                    values ("0.037877, 0.036685, 0.033225, 0.023156, -0.0066003, -0.094245, -0.35010", \
+                        "0.037169, 0.035973, 0.032515, 0.022450, -0.0073113, -0.094958, -0.35080", \
+                        "0.036338, 0.035139, 0.031678, 0.021602, -0.0081685, -0.095815, -0.35166", \
+                        "0.035646, 0.034447, 0.030978, 0.020897, -0.0088838, -0.096531, -0.35238", \
+                        "0.035536, 0.034335, 0.030868, 0.020783, -0.0089986, -0.096641, -0.35248", \
+                        "0.036025, 0.034821, 0.031351, 0.021260, -0.0085365, -0.096187, -0.35201", \
+                        "0.037534, 0.036314, 0.032840, 0.022750, -0.0070544, -0.094701, -0.35053");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_125C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.066510, 0.073880, 0.093558, 0.14516, 0.28488, 0.68571, 1.8513", \
-                        "0.072061, 0.079400, 0.099043, 0.15066, 0.29043, 0.69135, 1.8569", \
-                        "0.085094, 0.092337, 0.11177, 0.16339, 0.30334, 0.70442, 1.8700", \
-                        "0.11378, 0.12097, 0.14023, 0.19167, 0.33188, 0.73332, 1.8990", \
-                        "0.16311, 0.17095, 0.19113, 0.24312, 0.38335, 0.78511, 1.9511", \
-                        "0.24504, 0.25460, 0.27719, 0.33079, 0.47159, 0.87356, 2.0398", \
-                        "0.38922, 0.40285, 0.43187, 0.48980, 0.63063, 1.0326, 2.1993");
+                    values ("0.074773, 0.082891, 0.10415, 0.15879, 0.30761, 0.73628, 1.9832", \
+                        "0.080365, 0.088441, 0.10967, 0.16431, 0.31323, 0.74189, 1.9887", \
+                        "0.093311, 0.10128, 0.12239, 0.17714, 0.32622, 0.75506, 2.0020", \
+                        "0.12169, 0.12960, 0.15052, 0.20526, 0.35468, 0.78380, 2.0308", \
+                        "0.17140, 0.17980, 0.20145, 0.25671, 0.40630, 0.83576, 2.0831", \
+                        "0.25459, 0.26423, 0.28764, 0.34403, 0.49419, 0.92408, 2.1716", \
+                        "0.39909, 0.41173, 0.43981, 0.49913, 0.64903, 1.0792, 2.3272");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.42324, 0.43402, 0.45809, 0.50561, 0.59665, 0.79124, 1.2985", \
-                        "0.42308, 0.43386, 0.45789, 0.50545, 0.59648, 0.79108, 1.2984", \
-                        "0.43038, 0.44110, 0.46509, 0.51256, 0.60357, 0.79817, 1.3054", \
-                        "0.45837, 0.46913, 0.49304, 0.54048, 0.63143, 0.82601, 1.3332", \
-                        "0.52535, 0.53600, 0.55994, 0.60737, 0.69830, 0.89289, 1.4002", \
-                        "0.63904, 0.64972, 0.67362, 0.72101, 0.81188, 1.0065, 1.5138", \
-                        "0.81595, 0.82671, 0.85079, 0.89847, 0.98984, 1.1854, 1.6935");
+                    values ("0.42745, 0.43781, 0.46151, 0.50963, 0.60421, 0.81175, 1.3613", \
+                        "0.42719, 0.43760, 0.46135, 0.50948, 0.60409, 0.81165, 1.3612", \
+                        "0.43413, 0.44456, 0.46815, 0.51625, 0.61084, 0.81841, 1.3680", \
+                        "0.46137, 0.47171, 0.49535, 0.54334, 0.63789, 0.84544, 1.3951", \
+                        "0.52591, 0.53627, 0.55991, 0.60790, 0.70239, 0.90995, 1.4595", \
+                        "0.63483, 0.64506, 0.66861, 0.71655, 0.81096, 1.0185, 1.5680", \
+                        "0.80350, 0.81393, 0.83762, 0.88592, 0.98088, 1.1895, 1.7401");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.026622, 0.034718, 0.058278, 0.12480, 0.31735, 0.88445, 2.5380", \
-                        "0.026616, 0.034762, 0.058268, 0.12470, 0.31742, 0.88429, 2.5383", \
-                        "0.026674, 0.034823, 0.058377, 0.12466, 0.31760, 0.88447, 2.5382", \
-                        "0.027474, 0.035302, 0.058506, 0.12452, 0.31751, 0.88442, 2.5381", \
-                        "0.031817, 0.039367, 0.061674, 0.12579, 0.31762, 0.88441, 2.5381", \
-                        "0.042213, 0.049280, 0.069265, 0.12979, 0.31882, 0.88474, 2.5380", \
-                        "0.065306, 0.071893, 0.087903, 0.13892, 0.32116, 0.88582, 2.5387");
+                    values ("0.032924, 0.041676, 0.066607, 0.13741, 0.34623, 0.95996, 2.7492", \
+                        "0.032939, 0.041676, 0.066629, 0.13746, 0.34635, 0.96000, 2.7493", \
+                        "0.032986, 0.041710, 0.066607, 0.13745, 0.34631, 0.96005, 2.7493", \
+                        "0.033393, 0.041995, 0.066706, 0.13747, 0.34624, 0.96007, 2.7491", \
+                        "0.037525, 0.045797, 0.069525, 0.13853, 0.34642, 0.95993, 2.7492", \
+                        "0.046921, 0.054212, 0.075828, 0.14181, 0.34777, 0.96037, 2.7491", \
+                        "0.066808, 0.072908, 0.090550, 0.14830, 0.34899, 0.96145, 2.7497");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052500, 0.058458, 0.072645, 0.10425, 0.18009, 0.39230, 1.0474", \
-                        "0.052454, 0.058481, 0.072660, 0.10420, 0.18011, 0.39220, 1.0472", \
-                        "0.052502, 0.058389, 0.072642, 0.10428, 0.18011, 0.39222, 1.0474", \
-                        "0.052519, 0.058534, 0.072628, 0.10419, 0.18012, 0.39231, 1.0475", \
-                        "0.052497, 0.058386, 0.072661, 0.10419, 0.18016, 0.39228, 1.0474", \
-                        "0.052451, 0.058544, 0.072626, 0.10431, 0.18018, 0.39219, 1.0472", \
-                        "0.052882, 0.058915, 0.073069, 0.10486, 0.18116, 0.39396, 1.0482");
+                    values ("0.057574, 0.063376, 0.077699, 0.11114, 0.19551, 0.43596, 1.1732", \
+                        "0.057607, 0.063311, 0.077689, 0.11119, 0.19551, 0.43591, 1.1731", \
+                        "0.057584, 0.063433, 0.077672, 0.11122, 0.19553, 0.43596, 1.1734", \
+                        "0.057512, 0.063344, 0.077651, 0.11125, 0.19553, 0.43596, 1.1735", \
+                        "0.057579, 0.063400, 0.077608, 0.11116, 0.19552, 0.43587, 1.1732", \
+                        "0.057398, 0.063285, 0.077560, 0.11113, 0.19550, 0.43595, 1.1734", \
+                        "0.058047, 0.063931, 0.078242, 0.11197, 0.19666, 0.43739, 1.1739");
                 }
             }
         }

@@ -52,7 +52,7 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v00") {
     }
     cell ("gatelabs__lsup_2") {
         area : 47.546;
-        cell_leakage_power : 0.015217;
+        cell_leakage_power : 0.015216;
         leakage_power () {
             value : 0.015683;
             when : "!A";
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0036261;
-            rise_capacitance : 0.0040457;
-            fall_capacitance : 0.0032064;
+            capacitance : 0.0037255;
+            rise_capacitance : 0.0040823;
+            fall_capacitance : 0.0033687;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12755;
+            max_capacitance : 0.11643;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.65316, 0.68144, 0.73344, 0.81399, 1.0145, 1.5973, 3.2949", \
-                        "0.66008, 0.68894, 0.74037, 0.82093, 1.0212, 1.6041, 3.3016", \
-                        "0.67694, 0.70489, 0.75683, 0.83731, 1.0376, 1.6206, 3.3180", \
-                        "0.71856, 0.74695, 0.79850, 0.87889, 1.0792, 1.6621, 3.3600", \
-                        "0.81921, 0.84749, 0.89863, 0.97905, 1.1791, 1.7618, 3.4598", \
-                        "1.0628, 1.0899, 1.1402, 1.2201, 1.4205, 2.0037, 3.7018", \
-                        "1.7002, 1.7273, 1.7768, 1.8567, 2.0564, 2.6392, 4.3382");
+                    values ("0.54883, 0.57021, 0.61341, 0.69481, 0.90999, 1.5331, 3.3453", \
+                        "0.55507, 0.57672, 0.61976, 0.70096, 0.91619, 1.5392, 3.3512", \
+                        "0.57243, 0.59413, 0.63688, 0.71802, 0.93329, 1.5563, 3.3684", \
+                        "0.61667, 0.63810, 0.68110, 0.76187, 0.97707, 1.6002, 3.4125", \
+                        "0.72274, 0.74396, 0.78664, 0.86734, 1.0825, 1.7059, 3.5181", \
+                        "0.97380, 0.99455, 1.0366, 1.1171, 1.3320, 1.9553, 3.7680", \
+                        "1.5980, 1.6187, 1.6603, 1.7403, 1.9545, 2.5774, 4.3906");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("21.625, 21.634, 21.656, 21.700, 21.775, 21.946, 22.350", \
-                        "21.599, 21.611, 21.634, 21.676, 21.754, 21.922, 22.327", \
-                        "21.556, 21.566, 21.589, 21.630, 21.710, 21.878, 22.282", \
-                        "21.492, 21.502, 21.525, 21.568, 21.644, 21.814, 22.219", \
-                        "21.458, 21.470, 21.492, 21.532, 21.613, 21.781, 22.187", \
-                        "21.583, 21.594, 21.614, 21.658, 21.735, 21.904, 22.309", \
-                        "22.088, 22.097, 22.121, 22.186, 22.260, 22.414, 22.815");
+                    values ("18.904, 18.913, 18.936, 18.979, 19.061, 19.239, 19.691", \
+                        "18.882, 18.891, 18.913, 18.957, 19.038, 19.217, 19.669", \
+                        "18.844, 18.855, 18.874, 18.920, 19.001, 19.182, 19.632", \
+                        "18.799, 18.805, 18.829, 18.872, 18.956, 19.135, 19.587", \
+                        "18.788, 18.799, 18.818, 18.864, 18.945, 19.125, 19.577", \
+                        "18.935, 18.943, 18.962, 19.005, 19.098, 19.270, 19.721", \
+                        "19.478, 19.487, 19.511, 19.552, 19.633, 19.796, 20.249");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.16498, 0.16298, 0.15922, 0.19755, 0.44529, 1.2350, 3.5437", \
-                        "0.16463, 0.16291, 0.15883, 0.19735, 0.44522, 1.2349, 3.5436", \
-                        "0.16395, 0.16220, 0.15856, 0.19741, 0.44537, 1.2350, 3.5437", \
-                        "0.16292, 0.16125, 0.15815, 0.19723, 0.44531, 1.2349, 3.5436", \
-                        "0.16009, 0.15894, 0.15667, 0.19677, 0.44539, 1.2349, 3.5436", \
-                        "0.15294, 0.15271, 0.15285, 0.19570, 0.44523, 1.2350, 3.5436", \
-                        "0.14929, 0.15023, 0.15113, 0.19535, 0.44518, 1.2351, 3.5438");
+                    values ("0.12033, 0.12441, 0.13579, 0.20099, 0.47799, 1.3239, 3.7917", \
+                        "0.11934, 0.12360, 0.13531, 0.20086, 0.47799, 1.3239, 3.7917", \
+                        "0.11865, 0.12309, 0.13479, 0.20066, 0.47781, 1.3238, 3.7917", \
+                        "0.11802, 0.12228, 0.13446, 0.20051, 0.47793, 1.3239, 3.7918", \
+                        "0.11701, 0.12144, 0.13376, 0.20036, 0.47799, 1.3239, 3.7918", \
+                        "0.11398, 0.11856, 0.13169, 0.19970, 0.47808, 1.3239, 3.7916", \
+                        "0.11174, 0.11656, 0.13042, 0.19956, 0.47806, 1.3241, 3.7917");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052413, 0.057194, 0.069030, 0.095128, 0.15474, 0.31633, 0.81911", \
-                        "0.052407, 0.057211, 0.069025, 0.095108, 0.15471, 0.31633, 0.81915", \
-                        "0.052409, 0.057208, 0.068952, 0.095132, 0.15471, 0.31631, 0.81909", \
-                        "0.052372, 0.057264, 0.069039, 0.095128, 0.15475, 0.31634, 0.81910", \
-                        "0.052431, 0.057273, 0.069068, 0.095147, 0.15474, 0.31635, 0.81912", \
-                        "0.052429, 0.057236, 0.069065, 0.095136, 0.15479, 0.31632, 0.81915", \
-                        "0.052437, 0.057263, 0.068997, 0.095155, 0.15475, 0.31633, 0.81915");
+                    values ("0.057487, 0.062124, 0.073734, 0.10130, 0.16807, 0.35537, 0.93486", \
+                        "0.057372, 0.062117, 0.073836, 0.10126, 0.16817, 0.35536, 0.93502", \
+                        "0.057554, 0.062119, 0.073835, 0.10130, 0.16814, 0.35539, 0.93498", \
+                        "0.057552, 0.062075, 0.073763, 0.10130, 0.16818, 0.35554, 0.93487", \
+                        "0.057552, 0.062116, 0.073762, 0.10127, 0.16818, 0.35540, 0.93487", \
+                        "0.057360, 0.062125, 0.073767, 0.10131, 0.16814, 0.35555, 0.93487", \
+                        "0.057545, 0.062124, 0.073762, 0.10132, 0.16818, 0.35541, 0.93506");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.056295, 0.057000, 0.060033, 0.070108, 0.10043, 0.18862, 0.44467", \
-                        "0.056138, 0.056884, 0.059879, 0.069962, 0.10027, 0.18846, 0.44451", \
-                        "0.055834, 0.056546, 0.059586, 0.069668, 0.099970, 0.18817, 0.44421", \
-                        "0.055428, 0.056168, 0.059200, 0.069291, 0.099595, 0.18778, 0.44386", \
-                        "0.054892, 0.055669, 0.058716, 0.068823, 0.099105, 0.18728, 0.44338", \
-                        "0.054640, 0.055448, 0.058547, 0.068666, 0.098934, 0.18714, 0.44328", \
-                        "0.060707, 0.061532, 0.064643, 0.074755, 0.10492, 0.19305, 0.44930");
+                    values ("0.041787, 0.042844, 0.046245, 0.056635, 0.087062, 0.17524, 0.43111", \
+                        "0.041513, 0.042591, 0.045995, 0.056376, 0.086808, 0.17498, 0.43083", \
+                        "0.041201, 0.042292, 0.045696, 0.056076, 0.086512, 0.17469, 0.43054", \
+                        "0.040970, 0.042056, 0.045485, 0.055846, 0.086271, 0.17446, 0.43034", \
+                        "0.040907, 0.041998, 0.045428, 0.055799, 0.086215, 0.17442, 0.43031", \
+                        "0.041437, 0.042526, 0.045973, 0.056343, 0.086713, 0.17492, 0.43087", \
+                        "0.046412, 0.047543, 0.050990, 0.061321, 0.091583, 0.17972, 0.43577");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.31447, 0.31328, 0.30994, 0.29976, 0.26973, 0.18257, -0.073398", \
-                        "0.31321, 0.31216, 0.30880, 0.29865, 0.26876, 0.18148, -0.074488", \
-                        "0.31102, 0.30992, 0.30658, 0.29641, 0.26638, 0.17922, -0.076918", \
-                        "0.30697, 0.30582, 0.30249, 0.29239, 0.26237, 0.17526, -0.080732", \
-                        "0.30152, 0.30051, 0.29720, 0.28686, 0.25715, 0.16983, -0.086125", \
-                        "0.29638, 0.29528, 0.29179, 0.28173, 0.25175, 0.16448, -0.091475", \
-                        "0.29207, 0.29089, 0.28755, 0.27790, 0.24805, 0.16028, -0.095771");
+                    values ("0.24523, 0.24404, 0.24070, 0.23056, 0.20063, 0.11314, -0.14279", \
+                        "0.24421, 0.24304, 0.23966, 0.22956, 0.19964, 0.11215, -0.14376", \
+                        "0.24228, 0.24117, 0.23766, 0.22769, 0.19771, 0.11034, -0.14564", \
+                        "0.23915, 0.23786, 0.23457, 0.22446, 0.19463, 0.10715, -0.14874", \
+                        "0.23488, 0.23380, 0.23030, 0.22026, 0.19031, 0.10286, -0.15303", \
+                        "0.23073, 0.22950, 0.22595, 0.21585, 0.18633, 0.098613, -0.15732", \
+                        "0.22758, 0.22643, 0.22306, 0.21294, 0.18302, 0.095194, -0.16079");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.65316, 0.68144, 0.73344, 0.81399, 1.0145, 1.5973, 3.2949", \
-                        "0.66008, 0.68894, 0.74037, 0.82093, 1.0212, 1.6041, 3.3016", \
-                        "0.67694, 0.70489, 0.75683, 0.83731, 1.0376, 1.6206, 3.3180", \
-                        "0.71856, 0.74695, 0.79850, 0.87889, 1.0792, 1.6621, 3.3600", \
-                        "0.81921, 0.84749, 0.89863, 0.97905, 1.1791, 1.7618, 3.4598", \
-                        "1.0628, 1.0899, 1.1402, 1.2201, 1.4205, 2.0037, 3.7018", \
-                        "1.7002, 1.7273, 1.7768, 1.8567, 2.0564, 2.6392, 4.3382");
+                    values ("0.54883, 0.57021, 0.61341, 0.69481, 0.90999, 1.5331, 3.3453", \
+                        "0.55507, 0.57672, 0.61976, 0.70096, 0.91619, 1.5392, 3.3512", \
+                        "0.57243, 0.59413, 0.63688, 0.71802, 0.93329, 1.5563, 3.3684", \
+                        "0.61667, 0.63810, 0.68110, 0.76187, 0.97707, 1.6002, 3.4125", \
+                        "0.72274, 0.74396, 0.78664, 0.86734, 1.0825, 1.7059, 3.5181", \
+                        "0.97380, 0.99455, 1.0366, 1.1171, 1.3320, 1.9553, 3.7680", \
+                        "1.5980, 1.6187, 1.6603, 1.7403, 1.9545, 2.5774, 4.3906");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("21.625, 21.634, 21.656, 21.700, 21.775, 21.946, 22.350", \
-                        "21.599, 21.611, 21.634, 21.676, 21.754, 21.922, 22.327", \
-                        "21.556, 21.566, 21.589, 21.630, 21.710, 21.878, 22.282", \
-                        "21.492, 21.502, 21.525, 21.568, 21.644, 21.814, 22.219", \
-                        "21.458, 21.470, 21.492, 21.532, 21.613, 21.781, 22.187", \
-                        "21.583, 21.594, 21.614, 21.658, 21.735, 21.904, 22.309", \
-                        "22.088, 22.097, 22.121, 22.186, 22.260, 22.414, 22.815");
+                    values ("18.904, 18.913, 18.936, 18.979, 19.061, 19.239, 19.691", \
+                        "18.882, 18.891, 18.913, 18.957, 19.038, 19.217, 19.669", \
+                        "18.844, 18.855, 18.874, 18.920, 19.001, 19.182, 19.632", \
+                        "18.799, 18.805, 18.829, 18.872, 18.956, 19.135, 19.587", \
+                        "18.788, 18.799, 18.818, 18.864, 18.945, 19.125, 19.577", \
+                        "18.935, 18.943, 18.962, 19.005, 19.098, 19.270, 19.721", \
+                        "19.478, 19.487, 19.511, 19.552, 19.633, 19.796, 20.249");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.16498, 0.16298, 0.15922, 0.19755, 0.44529, 1.2350, 3.5437", \
-                        "0.16463, 0.16291, 0.15883, 0.19735, 0.44522, 1.2349, 3.5436", \
-                        "0.16395, 0.16220, 0.15856, 0.19741, 0.44537, 1.2350, 3.5437", \
-                        "0.16292, 0.16125, 0.15815, 0.19723, 0.44531, 1.2349, 3.5436", \
-                        "0.16009, 0.15894, 0.15667, 0.19677, 0.44539, 1.2349, 3.5436", \
-                        "0.15294, 0.15271, 0.15285, 0.19570, 0.44523, 1.2350, 3.5436", \
-                        "0.14929, 0.15023, 0.15113, 0.19535, 0.44518, 1.2351, 3.5438");
+                    values ("0.12033, 0.12441, 0.13579, 0.20099, 0.47799, 1.3239, 3.7917", \
+                        "0.11934, 0.12360, 0.13531, 0.20086, 0.47799, 1.3239, 3.7917", \
+                        "0.11865, 0.12309, 0.13479, 0.20066, 0.47781, 1.3238, 3.7917", \
+                        "0.11802, 0.12228, 0.13446, 0.20051, 0.47793, 1.3239, 3.7918", \
+                        "0.11701, 0.12144, 0.13376, 0.20036, 0.47799, 1.3239, 3.7918", \
+                        "0.11398, 0.11856, 0.13169, 0.19970, 0.47808, 1.3239, 3.7916", \
+                        "0.11174, 0.11656, 0.13042, 0.19956, 0.47806, 1.3241, 3.7917");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052413, 0.057194, 0.069030, 0.095128, 0.15474, 0.31633, 0.81911", \
-                        "0.052407, 0.057211, 0.069025, 0.095108, 0.15471, 0.31633, 0.81915", \
-                        "0.052409, 0.057208, 0.068952, 0.095132, 0.15471, 0.31631, 0.81909", \
-                        "0.052372, 0.057264, 0.069039, 0.095128, 0.15475, 0.31634, 0.81910", \
-                        "0.052431, 0.057273, 0.069068, 0.095147, 0.15474, 0.31635, 0.81912", \
-                        "0.052429, 0.057236, 0.069065, 0.095136, 0.15479, 0.31632, 0.81915", \
-                        "0.052437, 0.057263, 0.068997, 0.095155, 0.15475, 0.31633, 0.81915");
+                    values ("0.057487, 0.062124, 0.073734, 0.10130, 0.16807, 0.35537, 0.93486", \
+                        "0.057372, 0.062117, 0.073836, 0.10126, 0.16817, 0.35536, 0.93502", \
+                        "0.057554, 0.062119, 0.073835, 0.10130, 0.16814, 0.35539, 0.93498", \
+                        "0.057552, 0.062075, 0.073763, 0.10130, 0.16818, 0.35554, 0.93487", \
+                        "0.057552, 0.062116, 0.073762, 0.10127, 0.16818, 0.35540, 0.93487", \
+                        "0.057360, 0.062125, 0.073767, 0.10131, 0.16814, 0.35555, 0.93487", \
+                        "0.057545, 0.062124, 0.073762, 0.10132, 0.16818, 0.35541, 0.93506");
                 }
             }
         }

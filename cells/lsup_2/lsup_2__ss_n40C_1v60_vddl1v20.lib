@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0041910;
-            rise_capacitance : 0.0041940;
-            fall_capacitance : 0.0041879;
+            capacitance : 0.0042332;
+            rise_capacitance : 0.0042333;
+            fall_capacitance : 0.0042331;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12773;
+            max_capacitance : 0.11656;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.12633, 0.13698, 0.16530, 0.23881, 0.44213, 1.0262, 2.7238", \
-                        "0.13388, 0.14454, 0.17284, 0.24637, 0.44972, 1.0338, 2.7314", \
-                        "0.15158, 0.16224, 0.19052, 0.26396, 0.46731, 1.0514, 2.7490", \
-                        "0.19341, 0.20401, 0.23212, 0.30518, 0.50847, 1.0929, 2.7906", \
-                        "0.29379, 0.30422, 0.33198, 0.40467, 0.60782, 1.1925, 2.8907", \
-                        "0.52957, 0.54020, 0.56786, 0.64010, 0.84292, 1.4277, 3.1264", \
-                        "1.0406, 1.0530, 1.0827, 1.1554, 1.3575, 1.9420, 3.6409");
+                    values ("0.14064, 0.15188, 0.18155, 0.25873, 0.47482, 1.0978, 2.9095", \
+                        "0.14843, 0.15966, 0.18933, 0.26647, 0.48264, 1.1056, 2.9173", \
+                        "0.16637, 0.17758, 0.20718, 0.28428, 0.50050, 1.1235, 2.9353", \
+                        "0.20814, 0.21930, 0.24872, 0.32555, 0.54184, 1.1651, 2.9770", \
+                        "0.30753, 0.31851, 0.34761, 0.42414, 0.64041, 1.2642, 3.0764", \
+                        "0.54155, 0.55251, 0.58139, 0.65755, 0.87359, 1.4976, 3.3103", \
+                        "1.0414, 1.0536, 1.0837, 1.1600, 1.3756, 1.9993, 3.8124");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("1.2449, 1.2549, 1.2769, 1.3191, 1.3974, 1.5590, 1.9676", \
-                        "1.2469, 1.2569, 1.2790, 1.3212, 1.3995, 1.5612, 1.9697", \
-                        "1.2574, 1.2675, 1.2895, 1.3317, 1.4101, 1.5717, 1.9803", \
-                        "1.2953, 1.3053, 1.3270, 1.3694, 1.4476, 1.6093, 2.0178", \
-                        "1.4015, 1.4114, 1.4333, 1.4754, 1.5536, 1.7147, 2.1235", \
-                        "1.6614, 1.6716, 1.6934, 1.7355, 1.8138, 1.9747, 2.3829", \
-                        "2.2726, 2.2826, 2.3045, 2.3467, 2.4250, 2.5861, 2.9939");
+                    values ("1.1679, 1.1774, 1.1990, 1.2418, 1.3240, 1.4992, 1.9524", \
+                        "1.1705, 1.1802, 1.2017, 1.2446, 1.3268, 1.5020, 1.9551", \
+                        "1.1822, 1.1918, 1.2134, 1.2563, 1.3386, 1.5137, 1.9669", \
+                        "1.2210, 1.2306, 1.2522, 1.2951, 1.3772, 1.5523, 2.0059", \
+                        "1.3277, 1.3372, 1.3587, 1.4013, 1.4833, 1.6583, 2.1117", \
+                        "1.5878, 1.5972, 1.6187, 1.6615, 1.7435, 1.9182, 2.3712", \
+                        "2.1983, 2.2079, 2.2295, 2.2721, 2.3543, 2.5290, 2.9816");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.038654, 0.049914, 0.081443, 0.17158, 0.44113, 1.2329, 3.5416", \
-                        "0.038677, 0.049899, 0.081440, 0.17155, 0.44121, 1.2330, 3.5416", \
-                        "0.038667, 0.049854, 0.081410, 0.17156, 0.44122, 1.2329, 3.5418", \
-                        "0.038549, 0.049745, 0.081291, 0.17151, 0.44111, 1.2330, 3.5417", \
-                        "0.038469, 0.049610, 0.081133, 0.17132, 0.44124, 1.2329, 3.5417", \
-                        "0.041593, 0.051844, 0.081984, 0.17144, 0.44123, 1.2329, 3.5417", \
-                        "0.054616, 0.063212, 0.089181, 0.17382, 0.44153, 1.2330, 3.5419");
+                    values ("0.045999, 0.057489, 0.090088, 0.18633, 0.47550, 1.3223, 3.7902", \
+                        "0.045862, 0.057451, 0.090056, 0.18634, 0.47543, 1.3224, 3.7902", \
+                        "0.045938, 0.057387, 0.090002, 0.18631, 0.47550, 1.3223, 3.7902", \
+                        "0.045801, 0.057334, 0.089936, 0.18630, 0.47558, 1.3224, 3.7900", \
+                        "0.045718, 0.057203, 0.089818, 0.18627, 0.47556, 1.3224, 3.7900", \
+                        "0.047571, 0.058492, 0.090303, 0.18626, 0.47564, 1.3224, 3.7901", \
+                        "0.057285, 0.067181, 0.095672, 0.18810, 0.47588, 1.3224, 3.7903");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052016, 0.056881, 0.068538, 0.094527, 0.15416, 0.31598, 0.81911", \
-                        "0.052009, 0.056778, 0.068531, 0.094460, 0.15412, 0.31609, 0.81910", \
-                        "0.052012, 0.056797, 0.068627, 0.094494, 0.15418, 0.31608, 0.81909", \
-                        "0.051998, 0.056774, 0.068525, 0.094521, 0.15415, 0.31605, 0.81908", \
-                        "0.052057, 0.056814, 0.068469, 0.094546, 0.15414, 0.31610, 0.81907", \
-                        "0.051963, 0.056841, 0.068479, 0.094501, 0.15413, 0.31609, 0.81912", \
-                        "0.052005, 0.056881, 0.068499, 0.094555, 0.15422, 0.31607, 0.81908");
+                    values ("0.057593, 0.062075, 0.073754, 0.10111, 0.16792, 0.35545, 0.93516", \
+                        "0.057507, 0.062046, 0.073755, 0.10111, 0.16794, 0.35545, 0.93509", \
+                        "0.057594, 0.062081, 0.073779, 0.10111, 0.16795, 0.35546, 0.93517", \
+                        "0.057589, 0.062139, 0.073664, 0.10111, 0.16794, 0.35544, 0.93510", \
+                        "0.057596, 0.062143, 0.073754, 0.10108, 0.16791, 0.35547, 0.93506", \
+                        "0.057599, 0.062107, 0.073750, 0.10106, 0.16792, 0.35537, 0.93490", \
+                        "0.057431, 0.062088, 0.073776, 0.10109, 0.16792, 0.35534, 0.93507");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.026166, 0.027437, 0.031132, 0.041792, 0.072290, 0.16038, 0.41632", \
-                        "0.026113, 0.027386, 0.031079, 0.041741, 0.072239, 0.16033, 0.41629", \
-                        "0.026058, 0.027326, 0.031020, 0.041667, 0.072163, 0.16026, 0.41625", \
-                        "0.026071, 0.027340, 0.031010, 0.041610, 0.072099, 0.16024, 0.41623", \
-                        "0.026925, 0.028177, 0.031821, 0.042377, 0.072849, 0.16105, 0.41712", \
-                        "0.031176, 0.032409, 0.036017, 0.046523, 0.076952, 0.16519, 0.42134", \
-                        "0.041707, 0.042898, 0.046431, 0.056861, 0.087207, 0.17540, 0.43165");
+                    values ("0.023229, 0.024504, 0.028217, 0.038850, 0.069269, 0.15729, 0.41311", \
+                        "0.023152, 0.024427, 0.028140, 0.038774, 0.069202, 0.15723, 0.41304", \
+                        "0.023080, 0.024355, 0.028067, 0.038696, 0.069135, 0.15717, 0.41298", \
+                        "0.023144, 0.024412, 0.028100, 0.038691, 0.069141, 0.15721, 0.41305", \
+                        "0.023944, 0.025197, 0.028849, 0.039400, 0.069857, 0.15800, 0.41390", \
+                        "0.027591, 0.028829, 0.032453, 0.042960, 0.073381, 0.16158, 0.41756", \
+                        "0.036149, 0.037363, 0.040934, 0.051385, 0.081725, 0.16992, 0.42602");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.041137, 0.040007, 0.036620, 0.026570, -0.0032345, -0.090893, -0.34674", \
-                        "0.040748, 0.039617, 0.036234, 0.026186, -0.0036264, -0.091264, -0.34714", \
-                        "0.040147, 0.039018, 0.035647, 0.025582, -0.0042240, -0.091886, -0.34773", \
-                        "0.039490, 0.038342, 0.034954, 0.024899, -0.0049219, -0.092578, -0.34844", \
-                        "0.038934, 0.037791, 0.034408, 0.024355, -0.0054824, -0.093132, -0.34902", \
-                        "0.038515, 0.037377, 0.033991, 0.023934, -0.0058805, -0.093550, -0.34943", \
-                        "0.038205, 0.037055, 0.033688, 0.023609, -0.0062001, -0.093889, -0.34975");
+                    values ("0.036504, 0.035356, 0.031958, 0.021886, -0.0079487, -0.095634, -0.35152", \
+                        "0.036175, 0.035029, 0.031636, 0.021566, -0.0082703, -0.095954, -0.35185", \
+                        "0.035682, 0.034534, 0.031141, 0.021076, -0.0087693, -0.096457, -0.35235", \
+                        "0.035109, 0.033958, 0.030563, 0.020487, -0.0093734, -0.097051, -0.35294", \
+                        "0.034618, 0.033466, 0.030068, 0.019984, -0.0098786, -0.097563, -0.35346", \
+                        "0.034246, 0.033088, 0.029692, 0.019620, -0.010255, -0.097938, -0.35384", \
+                        "0.033959, 0.032800, 0.029421, 0.019327, -0.010512, -0.098236, -0.35412");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.12633, 0.13698, 0.16530, 0.23881, 0.44213, 1.0262, 2.7238", \
-                        "0.13388, 0.14454, 0.17284, 0.24637, 0.44972, 1.0338, 2.7314", \
-                        "0.15158, 0.16224, 0.19052, 0.26396, 0.46731, 1.0514, 2.7490", \
-                        "0.19341, 0.20401, 0.23212, 0.30518, 0.50847, 1.0929, 2.7906", \
-                        "0.29379, 0.30422, 0.33198, 0.40467, 0.60782, 1.1925, 2.8907", \
-                        "0.52957, 0.54020, 0.56786, 0.64010, 0.84292, 1.4277, 3.1264", \
-                        "1.0406, 1.0530, 1.0827, 1.1554, 1.3575, 1.9420, 3.6409");
+                    values ("0.14064, 0.15188, 0.18155, 0.25873, 0.47482, 1.0978, 2.9095", \
+                        "0.14843, 0.15966, 0.18933, 0.26647, 0.48264, 1.1056, 2.9173", \
+                        "0.16637, 0.17758, 0.20718, 0.28428, 0.50050, 1.1235, 2.9353", \
+                        "0.20814, 0.21930, 0.24872, 0.32555, 0.54184, 1.1651, 2.9770", \
+                        "0.30753, 0.31851, 0.34761, 0.42414, 0.64041, 1.2642, 3.0764", \
+                        "0.54155, 0.55251, 0.58139, 0.65755, 0.87359, 1.4976, 3.3103", \
+                        "1.0414, 1.0536, 1.0837, 1.1600, 1.3756, 1.9993, 3.8124");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("1.2449, 1.2549, 1.2769, 1.3191, 1.3974, 1.5590, 1.9676", \
-                        "1.2469, 1.2569, 1.2790, 1.3212, 1.3995, 1.5612, 1.9697", \
-                        "1.2574, 1.2675, 1.2895, 1.3317, 1.4101, 1.5717, 1.9803", \
-                        "1.2953, 1.3053, 1.3270, 1.3694, 1.4476, 1.6093, 2.0178", \
-                        "1.4015, 1.4114, 1.4333, 1.4754, 1.5536, 1.7147, 2.1235", \
-                        "1.6614, 1.6716, 1.6934, 1.7355, 1.8138, 1.9747, 2.3829", \
-                        "2.2726, 2.2826, 2.3045, 2.3467, 2.4250, 2.5861, 2.9939");
+                    values ("1.1679, 1.1774, 1.1990, 1.2418, 1.3240, 1.4992, 1.9524", \
+                        "1.1705, 1.1802, 1.2017, 1.2446, 1.3268, 1.5020, 1.9551", \
+                        "1.1822, 1.1918, 1.2134, 1.2563, 1.3386, 1.5137, 1.9669", \
+                        "1.2210, 1.2306, 1.2522, 1.2951, 1.3772, 1.5523, 2.0059", \
+                        "1.3277, 1.3372, 1.3587, 1.4013, 1.4833, 1.6583, 2.1117", \
+                        "1.5878, 1.5972, 1.6187, 1.6615, 1.7435, 1.9182, 2.3712", \
+                        "2.1983, 2.2079, 2.2295, 2.2721, 2.3543, 2.5290, 2.9816");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.038654, 0.049914, 0.081443, 0.17158, 0.44113, 1.2329, 3.5416", \
-                        "0.038677, 0.049899, 0.081440, 0.17155, 0.44121, 1.2330, 3.5416", \
-                        "0.038667, 0.049854, 0.081410, 0.17156, 0.44122, 1.2329, 3.5418", \
-                        "0.038549, 0.049745, 0.081291, 0.17151, 0.44111, 1.2330, 3.5417", \
-                        "0.038469, 0.049610, 0.081133, 0.17132, 0.44124, 1.2329, 3.5417", \
-                        "0.041593, 0.051844, 0.081984, 0.17144, 0.44123, 1.2329, 3.5417", \
-                        "0.054616, 0.063212, 0.089181, 0.17382, 0.44153, 1.2330, 3.5419");
+                    values ("0.045999, 0.057489, 0.090088, 0.18633, 0.47550, 1.3223, 3.7902", \
+                        "0.045862, 0.057451, 0.090056, 0.18634, 0.47543, 1.3224, 3.7902", \
+                        "0.045938, 0.057387, 0.090002, 0.18631, 0.47550, 1.3223, 3.7902", \
+                        "0.045801, 0.057334, 0.089936, 0.18630, 0.47558, 1.3224, 3.7900", \
+                        "0.045718, 0.057203, 0.089818, 0.18627, 0.47556, 1.3224, 3.7900", \
+                        "0.047571, 0.058492, 0.090303, 0.18626, 0.47564, 1.3224, 3.7901", \
+                        "0.057285, 0.067181, 0.095672, 0.18810, 0.47588, 1.3224, 3.7903");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052016, 0.056881, 0.068538, 0.094527, 0.15416, 0.31598, 0.81911", \
-                        "0.052009, 0.056778, 0.068531, 0.094460, 0.15412, 0.31609, 0.81910", \
-                        "0.052012, 0.056797, 0.068627, 0.094494, 0.15418, 0.31608, 0.81909", \
-                        "0.051998, 0.056774, 0.068525, 0.094521, 0.15415, 0.31605, 0.81908", \
-                        "0.052057, 0.056814, 0.068469, 0.094546, 0.15414, 0.31610, 0.81907", \
-                        "0.051963, 0.056841, 0.068479, 0.094501, 0.15413, 0.31609, 0.81912", \
-                        "0.052005, 0.056881, 0.068499, 0.094555, 0.15422, 0.31607, 0.81908");
+                    values ("0.057593, 0.062075, 0.073754, 0.10111, 0.16792, 0.35545, 0.93516", \
+                        "0.057507, 0.062046, 0.073755, 0.10111, 0.16794, 0.35545, 0.93509", \
+                        "0.057594, 0.062081, 0.073779, 0.10111, 0.16795, 0.35546, 0.93517", \
+                        "0.057589, 0.062139, 0.073664, 0.10111, 0.16794, 0.35544, 0.93510", \
+                        "0.057596, 0.062143, 0.073754, 0.10108, 0.16791, 0.35547, 0.93506", \
+                        "0.057599, 0.062107, 0.073750, 0.10106, 0.16792, 0.35537, 0.93490", \
+                        "0.057431, 0.062088, 0.073776, 0.10109, 0.16792, 0.35534, 0.93507");
                 }
             }
         }

@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0043299;
-            rise_capacitance : 0.0043286;
-            fall_capacitance : 0.0043312;
+            capacitance : 0.0043677;
+            rise_capacitance : 0.0043679;
+            fall_capacitance : 0.0043675;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12775;
+            max_capacitance : 0.11657;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.085381, 0.095419, 0.12268, 0.19524, 0.39774, 0.98134, 2.6787", \
-                        "0.092214, 0.10219, 0.12944, 0.20196, 0.40451, 0.98816, 2.6855", \
-                        "0.10810, 0.11804, 0.14507, 0.21743, 0.42014, 1.0040, 2.7014", \
-                        "0.14554, 0.15529, 0.18198, 0.25409, 0.45702, 1.0413, 2.7390", \
-                        "0.22798, 0.23778, 0.26433, 0.33606, 0.53897, 1.1237, 2.8218", \
-                        "0.39152, 0.40201, 0.42945, 0.50149, 0.70410, 1.2888, 2.9874", \
-                        "0.73190, 0.74394, 0.77313, 0.84568, 1.0481, 1.6327, 3.3315");
+                    values ("0.097997, 0.10875, 0.13769, 0.21415, 0.42963, 1.0523, 2.8639", \
+                        "0.10490, 0.11566, 0.14453, 0.22102, 0.43656, 1.0592, 2.8708", \
+                        "0.12080, 0.13146, 0.16017, 0.23663, 0.45239, 1.0752, 2.8868", \
+                        "0.15790, 0.16840, 0.19684, 0.27317, 0.48931, 1.1126, 2.9243", \
+                        "0.24079, 0.25131, 0.27951, 0.35563, 0.57183, 1.1956, 3.0077", \
+                        "0.40516, 0.41606, 0.44484, 0.52105, 0.73711, 1.3610, 3.1736", \
+                        "0.73904, 0.75087, 0.78069, 0.85694, 1.0729, 1.6969, 3.5097");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.61318, 0.62320, 0.64520, 0.68749, 0.76586, 0.92725, 1.3359", \
-                        "0.61508, 0.62518, 0.64716, 0.68946, 0.76787, 0.92931, 1.3378", \
-                        "0.62726, 0.63729, 0.65921, 0.70143, 0.77983, 0.94132, 1.3498", \
-                        "0.66669, 0.67674, 0.69864, 0.74085, 0.81918, 0.98059, 1.3892", \
-                        "0.76851, 0.77855, 0.80046, 0.84261, 0.92087, 1.0822, 1.4909", \
-                        "1.0114, 1.0214, 1.0433, 1.0855, 1.1637, 1.3249, 1.7335", \
-                        "1.5695, 1.5794, 1.6014, 1.6435, 1.7218, 1.8831, 2.2915");
+                    values ("0.60646, 0.61612, 0.63773, 0.68054, 0.76269, 0.93776, 1.3910", \
+                        "0.60888, 0.61846, 0.64009, 0.68300, 0.76513, 0.94017, 1.3935", \
+                        "0.62097, 0.63064, 0.65214, 0.69501, 0.77717, 0.95224, 1.4054", \
+                        "0.65986, 0.66943, 0.69096, 0.73376, 0.81588, 0.99093, 1.4442", \
+                        "0.76094, 0.77042, 0.79197, 0.83464, 0.91670, 1.0917, 1.5450", \
+                        "1.0028, 1.0123, 1.0338, 1.0765, 1.1585, 1.3334, 1.7866", \
+                        "1.5552, 1.5648, 1.5863, 1.6290, 1.7110, 1.8859, 2.3390");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033988, 0.045470, 0.077694, 0.16946, 0.44024, 1.2324, 3.5412", \
-                        "0.034068, 0.045486, 0.077670, 0.16947, 0.44014, 1.2324, 3.5413", \
-                        "0.034064, 0.045450, 0.077666, 0.16943, 0.44029, 1.2324, 3.5413", \
-                        "0.034009, 0.045329, 0.077556, 0.16940, 0.44026, 1.2323, 3.5411", \
-                        "0.035256, 0.046221, 0.077816, 0.16934, 0.44032, 1.2325, 3.5411", \
-                        "0.040194, 0.050655, 0.081023, 0.17074, 0.44055, 1.2325, 3.5412", \
-                        "0.051624, 0.060686, 0.087488, 0.17328, 0.44168, 1.2328, 3.5412");
+                    values ("0.041797, 0.053649, 0.087063, 0.18490, 0.47485, 1.3219, 3.7897", \
+                        "0.041820, 0.053615, 0.087052, 0.18491, 0.47483, 1.3219, 3.7898", \
+                        "0.041789, 0.053525, 0.087062, 0.18490, 0.47486, 1.3218, 3.7898", \
+                        "0.041703, 0.053468, 0.086985, 0.18483, 0.47500, 1.3219, 3.7897", \
+                        "0.042584, 0.054103, 0.087169, 0.18492, 0.47496, 1.3219, 3.7897", \
+                        "0.046721, 0.057694, 0.089729, 0.18607, 0.47513, 1.3219, 3.7897", \
+                        "0.055275, 0.064919, 0.094436, 0.18778, 0.47614, 1.3223, 3.7898");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052017, 0.056695, 0.068495, 0.094443, 0.15404, 0.31608, 0.81912", \
-                        "0.051966, 0.056784, 0.068503, 0.094426, 0.15412, 0.31605, 0.81911", \
-                        "0.051987, 0.056777, 0.068421, 0.094451, 0.15413, 0.31605, 0.81907", \
-                        "0.051965, 0.056815, 0.068500, 0.094464, 0.15412, 0.31609, 0.81912", \
-                        "0.051983, 0.056694, 0.068412, 0.094429, 0.15409, 0.31605, 0.81907", \
-                        "0.051977, 0.056747, 0.068493, 0.094463, 0.15414, 0.31605, 0.81911", \
-                        "0.051985, 0.056798, 0.068421, 0.094460, 0.15410, 0.31609, 0.81911");
+                    values ("0.057464, 0.062080, 0.073740, 0.10105, 0.16791, 0.35546, 0.93505", \
+                        "0.057574, 0.062077, 0.073651, 0.10106, 0.16791, 0.35546, 0.93509", \
+                        "0.057367, 0.062099, 0.073728, 0.10104, 0.16793, 0.35547, 0.93516", \
+                        "0.057620, 0.062043, 0.073654, 0.10101, 0.16786, 0.35547, 0.93515", \
+                        "0.057574, 0.062105, 0.073744, 0.10107, 0.16790, 0.35546, 0.93513", \
+                        "0.057575, 0.062101, 0.073713, 0.10101, 0.16787, 0.35546, 0.93483", \
+                        "0.057553, 0.062007, 0.073725, 0.10107, 0.16792, 0.35531, 0.93503");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.024252, 0.025569, 0.029337, 0.040021, 0.070439, 0.15845, 0.41438", \
-                        "0.024209, 0.025532, 0.029292, 0.039971, 0.070396, 0.15842, 0.41434", \
-                        "0.024180, 0.025484, 0.029218, 0.039869, 0.070325, 0.15837, 0.41431", \
-                        "0.024231, 0.025523, 0.029211, 0.039833, 0.070325, 0.15845, 0.41443", \
-                        "0.025575, 0.026844, 0.030506, 0.041076, 0.071565, 0.15976, 0.41581", \
-                        "0.029236, 0.030479, 0.034103, 0.044622, 0.075073, 0.16330, 0.41944", \
-                        "0.038136, 0.039328, 0.042883, 0.053332, 0.083693, 0.17190, 0.42815");
+                    values ("0.021548, 0.022861, 0.026616, 0.037231, 0.067569, 0.15554, 0.41134", \
+                        "0.021486, 0.022796, 0.026548, 0.037166, 0.067514, 0.15549, 0.41128", \
+                        "0.021445, 0.022742, 0.026474, 0.037085, 0.067469, 0.15546, 0.41126", \
+                        "0.021555, 0.022835, 0.026529, 0.037128, 0.067573, 0.15563, 0.41146", \
+                        "0.022808, 0.024072, 0.027733, 0.038300, 0.068763, 0.15690, 0.41279", \
+                        "0.026048, 0.027296, 0.030924, 0.041440, 0.071875, 0.16006, 0.41604", \
+                        "0.033406, 0.034624, 0.038209, 0.048667, 0.079032, 0.16723, 0.42334");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.035776, 0.034637, 0.031264, 0.021234, -0.0085620, -0.096267, -0.35219", \
-                        "0.035190, 0.034051, 0.030673, 0.020661, -0.0091483, -0.096847, -0.35278", \
-                        "0.034507, 0.033372, 0.029980, 0.019948, -0.0098589, -0.097572, -0.35349", \
-                        "0.033930, 0.032802, 0.029410, 0.019362, -0.010457, -0.098175, -0.35408", \
-                        "0.033526, 0.032385, 0.029000, 0.018957, -0.010876, -0.098599, -0.35450", \
-                        "0.033208, 0.032074, 0.028689, 0.018647, -0.011206, -0.098913, -0.35481", \
-                        "0.033765, 0.032621, 0.029238, 0.019190, -0.010659, -0.098379, -0.35427");
+                    values ("0.032887, 0.031742, 0.028351, 0.018295, -0.011550, -0.099287, -0.35521", \
+                        "0.032404, 0.031260, 0.027874, 0.017820, -0.012025, -0.099763, -0.35568", \
+                        "0.031807, 0.030661, 0.027272, 0.017215, -0.012639, -0.10038, -0.35629", \
+                        "0.031261, 0.030115, 0.026719, 0.016653, -0.013211, -0.10095, -0.35686", \
+                        "0.030865, 0.029719, 0.026321, 0.016252, -0.013620, -0.10137, -0.35726", \
+                        "0.030578, 0.029434, 0.026042, 0.015965, -0.013911, -0.10165, -0.35756", \
+                        "0.031137, 0.029990, 0.026593, 0.016522, -0.013364, -0.10111, -0.35700");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.085381, 0.095419, 0.12268, 0.19524, 0.39774, 0.98134, 2.6787", \
-                        "0.092214, 0.10219, 0.12944, 0.20196, 0.40451, 0.98816, 2.6855", \
-                        "0.10810, 0.11804, 0.14507, 0.21743, 0.42014, 1.0040, 2.7014", \
-                        "0.14554, 0.15529, 0.18198, 0.25409, 0.45702, 1.0413, 2.7390", \
-                        "0.22798, 0.23778, 0.26433, 0.33606, 0.53897, 1.1237, 2.8218", \
-                        "0.39152, 0.40201, 0.42945, 0.50149, 0.70410, 1.2888, 2.9874", \
-                        "0.73190, 0.74394, 0.77313, 0.84568, 1.0481, 1.6327, 3.3315");
+                    values ("0.097997, 0.10875, 0.13769, 0.21415, 0.42963, 1.0523, 2.8639", \
+                        "0.10490, 0.11566, 0.14453, 0.22102, 0.43656, 1.0592, 2.8708", \
+                        "0.12080, 0.13146, 0.16017, 0.23663, 0.45239, 1.0752, 2.8868", \
+                        "0.15790, 0.16840, 0.19684, 0.27317, 0.48931, 1.1126, 2.9243", \
+                        "0.24079, 0.25131, 0.27951, 0.35563, 0.57183, 1.1956, 3.0077", \
+                        "0.40516, 0.41606, 0.44484, 0.52105, 0.73711, 1.3610, 3.1736", \
+                        "0.73904, 0.75087, 0.78069, 0.85694, 1.0729, 1.6969, 3.5097");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.61318, 0.62320, 0.64520, 0.68749, 0.76586, 0.92725, 1.3359", \
-                        "0.61508, 0.62518, 0.64716, 0.68946, 0.76787, 0.92931, 1.3378", \
-                        "0.62726, 0.63729, 0.65921, 0.70143, 0.77983, 0.94132, 1.3498", \
-                        "0.66669, 0.67674, 0.69864, 0.74085, 0.81918, 0.98059, 1.3892", \
-                        "0.76851, 0.77855, 0.80046, 0.84261, 0.92087, 1.0822, 1.4909", \
-                        "1.0114, 1.0214, 1.0433, 1.0855, 1.1637, 1.3249, 1.7335", \
-                        "1.5695, 1.5794, 1.6014, 1.6435, 1.7218, 1.8831, 2.2915");
+                    values ("0.60646, 0.61612, 0.63773, 0.68054, 0.76269, 0.93776, 1.3910", \
+                        "0.60888, 0.61846, 0.64009, 0.68300, 0.76513, 0.94017, 1.3935", \
+                        "0.62097, 0.63064, 0.65214, 0.69501, 0.77717, 0.95224, 1.4054", \
+                        "0.65986, 0.66943, 0.69096, 0.73376, 0.81588, 0.99093, 1.4442", \
+                        "0.76094, 0.77042, 0.79197, 0.83464, 0.91670, 1.0917, 1.5450", \
+                        "1.0028, 1.0123, 1.0338, 1.0765, 1.1585, 1.3334, 1.7866", \
+                        "1.5552, 1.5648, 1.5863, 1.6290, 1.7110, 1.8859, 2.3390");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033988, 0.045470, 0.077694, 0.16946, 0.44024, 1.2324, 3.5412", \
-                        "0.034068, 0.045486, 0.077670, 0.16947, 0.44014, 1.2324, 3.5413", \
-                        "0.034064, 0.045450, 0.077666, 0.16943, 0.44029, 1.2324, 3.5413", \
-                        "0.034009, 0.045329, 0.077556, 0.16940, 0.44026, 1.2323, 3.5411", \
-                        "0.035256, 0.046221, 0.077816, 0.16934, 0.44032, 1.2325, 3.5411", \
-                        "0.040194, 0.050655, 0.081023, 0.17074, 0.44055, 1.2325, 3.5412", \
-                        "0.051624, 0.060686, 0.087488, 0.17328, 0.44168, 1.2328, 3.5412");
+                    values ("0.041797, 0.053649, 0.087063, 0.18490, 0.47485, 1.3219, 3.7897", \
+                        "0.041820, 0.053615, 0.087052, 0.18491, 0.47483, 1.3219, 3.7898", \
+                        "0.041789, 0.053525, 0.087062, 0.18490, 0.47486, 1.3218, 3.7898", \
+                        "0.041703, 0.053468, 0.086985, 0.18483, 0.47500, 1.3219, 3.7897", \
+                        "0.042584, 0.054103, 0.087169, 0.18492, 0.47496, 1.3219, 3.7897", \
+                        "0.046721, 0.057694, 0.089729, 0.18607, 0.47513, 1.3219, 3.7897", \
+                        "0.055275, 0.064919, 0.094436, 0.18778, 0.47614, 1.3223, 3.7898");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.052017, 0.056695, 0.068495, 0.094443, 0.15404, 0.31608, 0.81912", \
-                        "0.051966, 0.056784, 0.068503, 0.094426, 0.15412, 0.31605, 0.81911", \
-                        "0.051987, 0.056777, 0.068421, 0.094451, 0.15413, 0.31605, 0.81907", \
-                        "0.051965, 0.056815, 0.068500, 0.094464, 0.15412, 0.31609, 0.81912", \
-                        "0.051983, 0.056694, 0.068412, 0.094429, 0.15409, 0.31605, 0.81907", \
-                        "0.051977, 0.056747, 0.068493, 0.094463, 0.15414, 0.31605, 0.81911", \
-                        "0.051985, 0.056798, 0.068421, 0.094460, 0.15410, 0.31609, 0.81911");
+                    values ("0.057464, 0.062080, 0.073740, 0.10105, 0.16791, 0.35546, 0.93505", \
+                        "0.057574, 0.062077, 0.073651, 0.10106, 0.16791, 0.35546, 0.93509", \
+                        "0.057367, 0.062099, 0.073728, 0.10104, 0.16793, 0.35547, 0.93516", \
+                        "0.057620, 0.062043, 0.073654, 0.10101, 0.16786, 0.35547, 0.93515", \
+                        "0.057574, 0.062105, 0.073744, 0.10107, 0.16790, 0.35546, 0.93513", \
+                        "0.057575, 0.062101, 0.073713, 0.10101, 0.16787, 0.35546, 0.93483", \
+                        "0.057553, 0.062007, 0.073725, 0.10107, 0.16792, 0.35531, 0.93503");
                 }
             }
         }

@@ -52,9 +52,9 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v60") {
     }
     cell ("gatelabs__lsup_2") {
         area : 47.546;
-        cell_leakage_power : 0.016974;
+        cell_leakage_power : 0.016975;
         leakage_power () {
-            value : 0.017243;
+            value : 0.017244;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044262;
-            rise_capacitance : 0.0044310;
-            fall_capacitance : 0.0044214;
+            capacitance : 0.0044727;
+            rise_capacitance : 0.0044721;
+            fall_capacitance : 0.0044732;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.12773;
+            max_capacitance : 0.11654;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.071072, 0.080907, 0.10780, 0.17972, 0.38174, 0.96513, 2.6625", \
-                        "0.077174, 0.086934, 0.11371, 0.18564, 0.38779, 0.97127, 2.6686", \
-                        "0.091164, 0.10082, 0.12732, 0.19922, 0.40171, 0.98547, 2.6829", \
-                        "0.12261, 0.13212, 0.15840, 0.23012, 0.43286, 1.0171, 2.7147", \
-                        "0.18064, 0.19037, 0.21692, 0.28851, 0.49124, 1.0759, 2.7739", \
-                        "0.28748, 0.29782, 0.32506, 0.39701, 0.59991, 1.1846, 2.8831", \
-                        "0.49887, 0.51060, 0.53943, 0.61184, 0.81439, 1.3993, 3.0980");
+                    values ("0.083550, 0.094158, 0.12269, 0.19867, 0.41380, 1.0363, 2.8478", \
+                        "0.089629, 0.10024, 0.12870, 0.20474, 0.41997, 1.0425, 2.8540", \
+                        "0.10352, 0.11396, 0.14226, 0.21846, 0.43406, 1.0568, 2.8684", \
+                        "0.13478, 0.14510, 0.17318, 0.24935, 0.46539, 1.0885, 2.9003", \
+                        "0.19353, 0.20402, 0.23237, 0.30844, 0.52457, 1.1482, 2.9603", \
+                        "0.30179, 0.31263, 0.34133, 0.41760, 0.63408, 1.2579, 3.0705", \
+                        "0.51055, 0.52219, 0.55184, 0.62801, 0.84409, 1.4685, 3.2813");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.50424, 0.51432, 0.53629, 0.57859, 0.65696, 0.81843, 1.2269", \
-                        "0.50423, 0.51425, 0.53630, 0.57855, 0.65695, 0.81834, 1.2270", \
-                        "0.51462, 0.52470, 0.54659, 0.58882, 0.66714, 0.82853, 1.2372", \
-                        "0.55107, 0.56101, 0.58295, 0.62511, 0.70337, 0.86476, 1.2734", \
-                        "0.64433, 0.65439, 0.67628, 0.71844, 0.79667, 0.95809, 1.3666", \
-                        "0.85545, 0.86546, 0.88736, 0.92948, 1.0077, 1.1690, 1.5776", \
-                        "1.2706, 1.2807, 1.3026, 1.3448, 1.4230, 1.5843, 1.9926");
+                    values ("0.50804, 0.51774, 0.53936, 0.58222, 0.66437, 0.83936, 1.2926", \
+                        "0.50828, 0.51791, 0.53954, 0.58243, 0.66457, 0.83963, 1.2929", \
+                        "0.51815, 0.52763, 0.54919, 0.59204, 0.67417, 0.84923, 1.3025", \
+                        "0.55338, 0.56293, 0.58438, 0.62716, 0.70920, 0.88425, 1.3376", \
+                        "0.64568, 0.65516, 0.67669, 0.71941, 0.80143, 0.97648, 1.4297", \
+                        "0.85332, 0.86290, 0.88439, 0.92710, 1.0091, 1.1840, 1.6373", \
+                        "1.2604, 1.2699, 1.2914, 1.3341, 1.4161, 1.5909, 2.0441");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032701, 0.044097, 0.076328, 0.16865, 0.43984, 1.2322, 3.5409", \
-                        "0.032718, 0.044114, 0.076393, 0.16867, 0.43984, 1.2322, 3.5409", \
-                        "0.032646, 0.044060, 0.076317, 0.16864, 0.43988, 1.2322, 3.5410", \
-                        "0.032685, 0.044044, 0.076222, 0.16852, 0.43989, 1.2322, 3.5410", \
-                        "0.034757, 0.045845, 0.077470, 0.16889, 0.43986, 1.2321, 3.5410", \
-                        "0.039136, 0.049635, 0.080250, 0.17055, 0.44060, 1.2323, 3.5410", \
-                        "0.049400, 0.058870, 0.086189, 0.17269, 0.44169, 1.2331, 3.5411");
+                    values ("0.040548, 0.052365, 0.086055, 0.18437, 0.47472, 1.3217, 3.7896", \
+                        "0.040469, 0.052305, 0.086001, 0.18435, 0.47465, 1.3217, 3.7896", \
+                        "0.040462, 0.052313, 0.086015, 0.18438, 0.47462, 1.3217, 3.7896", \
+                        "0.040389, 0.052205, 0.085930, 0.18436, 0.47474, 1.3218, 3.7894", \
+                        "0.042360, 0.053972, 0.087096, 0.18466, 0.47474, 1.3216, 3.7894", \
+                        "0.045968, 0.056983, 0.089318, 0.18615, 0.47557, 1.3217, 3.7895", \
+                        "0.053627, 0.063654, 0.093539, 0.18744, 0.47643, 1.3227, 3.7896");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.051961, 0.056787, 0.068487, 0.094369, 0.15402, 0.31601, 0.81909", \
-                        "0.052001, 0.056735, 0.068461, 0.094400, 0.15406, 0.31602, 0.81904", \
-                        "0.051961, 0.056748, 0.068430, 0.094431, 0.15413, 0.31601, 0.81905", \
-                        "0.052001, 0.056706, 0.068478, 0.094447, 0.15411, 0.31609, 0.81912", \
-                        "0.051886, 0.056717, 0.068403, 0.094457, 0.15411, 0.31609, 0.81911", \
-                        "0.051946, 0.056710, 0.068483, 0.094468, 0.15417, 0.31609, 0.81911", \
-                        "0.052229, 0.056868, 0.068621, 0.094518, 0.15417, 0.31605, 0.81904");
+                    values ("0.057450, 0.062009, 0.073705, 0.10101, 0.16785, 0.35547, 0.93517", \
+                        "0.057645, 0.062006, 0.073749, 0.10105, 0.16791, 0.35547, 0.93517", \
+                        "0.057586, 0.062117, 0.073721, 0.10107, 0.16794, 0.35547, 0.93498", \
+                        "0.057572, 0.062039, 0.073733, 0.10107, 0.16793, 0.35547, 0.93507", \
+                        "0.057574, 0.062098, 0.073716, 0.10101, 0.16796, 0.35537, 0.93510", \
+                        "0.057461, 0.061951, 0.073640, 0.10101, 0.16788, 0.35541, 0.93488", \
+                        "0.057755, 0.062265, 0.073781, 0.10110, 0.16793, 0.35545, 0.93503");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.023580, 0.024923, 0.028716, 0.039374, 0.069737, 0.15772, 0.41364", \
-                        "0.023538, 0.024872, 0.028647, 0.039306, 0.069689, 0.15768, 0.41360", \
-                        "0.023387, 0.024693, 0.028438, 0.039098, 0.069532, 0.15759, 0.41351", \
-                        "0.023451, 0.024753, 0.028463, 0.039098, 0.069579, 0.15770, 0.41367", \
-                        "0.024526, 0.025801, 0.029478, 0.040064, 0.070556, 0.15874, 0.41478", \
-                        "0.027570, 0.028818, 0.032453, 0.042987, 0.073432, 0.16166, 0.41780", \
-                        "0.035147, 0.036345, 0.039913, 0.050381, 0.080762, 0.16897, 0.42520");
+                    values ("0.020952, 0.022281, 0.026043, 0.036617, 0.066914, 0.15486, 0.41065", \
+                        "0.020879, 0.022200, 0.025954, 0.036540, 0.066851, 0.15480, 0.41059", \
+                        "0.020761, 0.022061, 0.025793, 0.036401, 0.066771, 0.15475, 0.41055", \
+                        "0.020887, 0.022174, 0.025884, 0.036491, 0.066927, 0.15497, 0.41080", \
+                        "0.021901, 0.023170, 0.026849, 0.037423, 0.067883, 0.15600, 0.41189", \
+                        "0.024650, 0.025895, 0.029526, 0.040059, 0.070497, 0.15868, 0.41466", \
+                        "0.031084, 0.032303, 0.035901, 0.046365, 0.076736, 0.16494, 0.42104");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.037707, 0.036577, 0.033210, 0.023183, -0.0066394, -0.094356, -0.35026", \
-                        "0.036862, 0.035728, 0.032367, 0.022334, -0.0074811, -0.095214, -0.35112", \
-                        "0.036042, 0.034916, 0.031527, 0.021492, -0.0083537, -0.096074, -0.35201", \
-                        "0.035449, 0.034300, 0.030924, 0.020882, -0.0089628, -0.096695, -0.35259", \
-                        "0.034996, 0.033854, 0.030475, 0.020421, -0.0094222, -0.097148, -0.35308", \
-                        "0.035152, 0.034008, 0.030626, 0.020577, -0.0092788, -0.097002, -0.35290", \
-                        "0.035919, 0.034779, 0.031398, 0.021344, -0.0085174, -0.096244, -0.35214");
+                    values ("0.034987, 0.033846, 0.030462, 0.020408, -0.0094415, -0.097194, -0.35311", \
+                        "0.034286, 0.033143, 0.029759, 0.019706, -0.010150, -0.097895, -0.35381", \
+                        "0.033540, 0.032394, 0.028999, 0.018938, -0.010925, -0.098673, -0.35458", \
+                        "0.032939, 0.031791, 0.028395, 0.018329, -0.011547, -0.099295, -0.35520", \
+                        "0.032515, 0.031366, 0.027969, 0.017898, -0.011984, -0.099732, -0.35563", \
+                        "0.032676, 0.031527, 0.028132, 0.018055, -0.011831, -0.099579, -0.35548", \
+                        "0.033318, 0.032164, 0.028767, 0.018692, -0.011198, -0.098953, -0.35484");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__ss_n40C_1v60_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.071072, 0.080907, 0.10780, 0.17972, 0.38174, 0.96513, 2.6625", \
-                        "0.077174, 0.086934, 0.11371, 0.18564, 0.38779, 0.97127, 2.6686", \
-                        "0.091164, 0.10082, 0.12732, 0.19922, 0.40171, 0.98547, 2.6829", \
-                        "0.12261, 0.13212, 0.15840, 0.23012, 0.43286, 1.0171, 2.7147", \
-                        "0.18064, 0.19037, 0.21692, 0.28851, 0.49124, 1.0759, 2.7739", \
-                        "0.28748, 0.29782, 0.32506, 0.39701, 0.59991, 1.1846, 2.8831", \
-                        "0.49887, 0.51060, 0.53943, 0.61184, 0.81439, 1.3993, 3.0980");
+                    values ("0.083550, 0.094158, 0.12269, 0.19867, 0.41380, 1.0363, 2.8478", \
+                        "0.089629, 0.10024, 0.12870, 0.20474, 0.41997, 1.0425, 2.8540", \
+                        "0.10352, 0.11396, 0.14226, 0.21846, 0.43406, 1.0568, 2.8684", \
+                        "0.13478, 0.14510, 0.17318, 0.24935, 0.46539, 1.0885, 2.9003", \
+                        "0.19353, 0.20402, 0.23237, 0.30844, 0.52457, 1.1482, 2.9603", \
+                        "0.30179, 0.31263, 0.34133, 0.41760, 0.63408, 1.2579, 3.0705", \
+                        "0.51055, 0.52219, 0.55184, 0.62801, 0.84409, 1.4685, 3.2813");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.50424, 0.51432, 0.53629, 0.57859, 0.65696, 0.81843, 1.2269", \
-                        "0.50423, 0.51425, 0.53630, 0.57855, 0.65695, 0.81834, 1.2270", \
-                        "0.51462, 0.52470, 0.54659, 0.58882, 0.66714, 0.82853, 1.2372", \
-                        "0.55107, 0.56101, 0.58295, 0.62511, 0.70337, 0.86476, 1.2734", \
-                        "0.64433, 0.65439, 0.67628, 0.71844, 0.79667, 0.95809, 1.3666", \
-                        "0.85545, 0.86546, 0.88736, 0.92948, 1.0077, 1.1690, 1.5776", \
-                        "1.2706, 1.2807, 1.3026, 1.3448, 1.4230, 1.5843, 1.9926");
+                    values ("0.50804, 0.51774, 0.53936, 0.58222, 0.66437, 0.83936, 1.2926", \
+                        "0.50828, 0.51791, 0.53954, 0.58243, 0.66457, 0.83963, 1.2929", \
+                        "0.51815, 0.52763, 0.54919, 0.59204, 0.67417, 0.84923, 1.3025", \
+                        "0.55338, 0.56293, 0.58438, 0.62716, 0.70920, 0.88425, 1.3376", \
+                        "0.64568, 0.65516, 0.67669, 0.71941, 0.80143, 0.97648, 1.4297", \
+                        "0.85332, 0.86290, 0.88439, 0.92710, 1.0091, 1.1840, 1.6373", \
+                        "1.2604, 1.2699, 1.2914, 1.3341, 1.4161, 1.5909, 2.0441");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032701, 0.044097, 0.076328, 0.16865, 0.43984, 1.2322, 3.5409", \
-                        "0.032718, 0.044114, 0.076393, 0.16867, 0.43984, 1.2322, 3.5409", \
-                        "0.032646, 0.044060, 0.076317, 0.16864, 0.43988, 1.2322, 3.5410", \
-                        "0.032685, 0.044044, 0.076222, 0.16852, 0.43989, 1.2322, 3.5410", \
-                        "0.034757, 0.045845, 0.077470, 0.16889, 0.43986, 1.2321, 3.5410", \
-                        "0.039136, 0.049635, 0.080250, 0.17055, 0.44060, 1.2323, 3.5410", \
-                        "0.049400, 0.058870, 0.086189, 0.17269, 0.44169, 1.2331, 3.5411");
+                    values ("0.040548, 0.052365, 0.086055, 0.18437, 0.47472, 1.3217, 3.7896", \
+                        "0.040469, 0.052305, 0.086001, 0.18435, 0.47465, 1.3217, 3.7896", \
+                        "0.040462, 0.052313, 0.086015, 0.18438, 0.47462, 1.3217, 3.7896", \
+                        "0.040389, 0.052205, 0.085930, 0.18436, 0.47474, 1.3218, 3.7894", \
+                        "0.042360, 0.053972, 0.087096, 0.18466, 0.47474, 1.3216, 3.7894", \
+                        "0.045968, 0.056983, 0.089318, 0.18615, 0.47557, 1.3217, 3.7895", \
+                        "0.053627, 0.063654, 0.093539, 0.18744, 0.47643, 1.3227, 3.7896");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.051961, 0.056787, 0.068487, 0.094369, 0.15402, 0.31601, 0.81909", \
-                        "0.052001, 0.056735, 0.068461, 0.094400, 0.15406, 0.31602, 0.81904", \
-                        "0.051961, 0.056748, 0.068430, 0.094431, 0.15413, 0.31601, 0.81905", \
-                        "0.052001, 0.056706, 0.068478, 0.094447, 0.15411, 0.31609, 0.81912", \
-                        "0.051886, 0.056717, 0.068403, 0.094457, 0.15411, 0.31609, 0.81911", \
-                        "0.051946, 0.056710, 0.068483, 0.094468, 0.15417, 0.31609, 0.81911", \
-                        "0.052229, 0.056868, 0.068621, 0.094518, 0.15417, 0.31605, 0.81904");
+                    values ("0.057450, 0.062009, 0.073705, 0.10101, 0.16785, 0.35547, 0.93517", \
+                        "0.057645, 0.062006, 0.073749, 0.10105, 0.16791, 0.35547, 0.93517", \
+                        "0.057586, 0.062117, 0.073721, 0.10107, 0.16794, 0.35547, 0.93498", \
+                        "0.057572, 0.062039, 0.073733, 0.10107, 0.16793, 0.35547, 0.93507", \
+                        "0.057574, 0.062098, 0.073716, 0.10101, 0.16796, 0.35537, 0.93510", \
+                        "0.057461, 0.061951, 0.073640, 0.10101, 0.16788, 0.35541, 0.93488", \
+                        "0.057755, 0.062265, 0.073781, 0.10110, 0.16793, 0.35545, 0.93503");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v00") {
         area : 47.546;
         cell_leakage_power : 0.024643;
         leakage_power () {
-            value : 0.027086;
+            value : 0.027087;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0043622;
-            rise_capacitance : 0.0043621;
-            fall_capacitance : 0.0043623;
+            capacitance : 0.0044046;
+            rise_capacitance : 0.0044050;
+            fall_capacitance : 0.0044042;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.23955;
+            max_capacitance : 0.21244;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.26585, 0.28245, 0.31799, 0.37583, 0.48087, 0.77909, 1.6484", \
-                        "0.27339, 0.28993, 0.32555, 0.38325, 0.48832, 0.78655, 1.6558", \
-                        "0.29140, 0.30785, 0.34334, 0.40115, 0.50614, 0.80442, 1.6737", \
-                        "0.33479, 0.35137, 0.38698, 0.44450, 0.54951, 0.84769, 1.7171", \
-                        "0.44059, 0.45701, 0.49231, 0.54944, 0.65433, 0.95244, 1.8219", \
-                        "0.70586, 0.72215, 0.75706, 0.81382, 0.91854, 1.2165, 2.0861", \
-                        "1.3521, 1.3681, 1.4026, 1.4589, 1.5632, 1.8608, 2.7302");
+                    values ("0.27755, 0.29246, 0.32505, 0.38051, 0.49380, 0.81794, 1.7613", \
+                        "0.28551, 0.30033, 0.33298, 0.38829, 0.50161, 0.82568, 1.7691", \
+                        "0.30391, 0.31873, 0.35135, 0.40665, 0.51992, 0.84409, 1.7875", \
+                        "0.34762, 0.36252, 0.39509, 0.45027, 0.56347, 0.88764, 1.8309", \
+                        "0.45215, 0.46686, 0.49919, 0.55407, 0.66712, 0.99135, 1.9349", \
+                        "0.70921, 0.72386, 0.75608, 0.81044, 0.92346, 1.2475, 2.1911", \
+                        "1.3402, 1.3548, 1.3863, 1.4401, 1.5527, 1.8764, 2.8200");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("1.3130, 1.3199, 1.3355, 1.3662, 1.4246, 1.5490, 1.8740", \
-                        "1.3174, 1.3244, 1.3400, 1.3707, 1.4292, 1.5536, 1.8787", \
-                        "1.3300, 1.3370, 1.3525, 1.3833, 1.4417, 1.5660, 1.8911", \
-                        "1.3660, 1.3730, 1.3885, 1.4191, 1.4775, 1.6018, 1.9270", \
-                        "1.4640, 1.4710, 1.4864, 1.5171, 1.5752, 1.6990, 2.0241", \
-                        "1.7064, 1.7133, 1.7288, 1.7594, 1.8176, 1.9418, 2.2663", \
-                        "2.2805, 2.2875, 2.3030, 2.3337, 2.3920, 2.5169, 2.8412");
+                    values ("1.2135, 1.2203, 1.2360, 1.2678, 1.3301, 1.4669, 1.8300", \
+                        "1.2181, 1.2249, 1.2406, 1.2724, 1.3349, 1.4717, 1.8347", \
+                        "1.2313, 1.2380, 1.2537, 1.2858, 1.3481, 1.4850, 1.8479", \
+                        "1.2685, 1.2753, 1.2908, 1.3225, 1.3850, 1.5218, 1.8850", \
+                        "1.3673, 1.3741, 1.3898, 1.4214, 1.4835, 1.6201, 1.9828", \
+                        "1.6099, 1.6167, 1.6324, 1.6641, 1.7263, 1.8630, 2.2254", \
+                        "2.1838, 2.1906, 2.2063, 2.2380, 2.3004, 2.4378, 2.8001");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.085461, 0.093912, 0.10813, 0.12937, 0.24283, 0.66322, 1.9029", \
-                        "0.085355, 0.093712, 0.10790, 0.12932, 0.24289, 0.66324, 1.9028", \
-                        "0.085040, 0.093713, 0.10800, 0.12926, 0.24294, 0.66324, 1.9027", \
-                        "0.085062, 0.093511, 0.10779, 0.12903, 0.24302, 0.66312, 1.9028", \
-                        "0.083943, 0.092455, 0.10688, 0.12843, 0.24299, 0.66308, 1.9028", \
-                        "0.082909, 0.091332, 0.10539, 0.12780, 0.24290, 0.66337, 1.9025", \
-                        "0.081657, 0.089984, 0.10446, 0.12735, 0.24296, 0.66359, 1.9029");
+                    values ("0.082201, 0.089891, 0.10346, 0.13146, 0.26734, 0.73277, 2.0991", \
+                        "0.081951, 0.089433, 0.10303, 0.13147, 0.26715, 0.73279, 2.0990", \
+                        "0.081927, 0.089526, 0.10306, 0.13124, 0.26733, 0.73294, 2.0991", \
+                        "0.081828, 0.089404, 0.10298, 0.13123, 0.26733, 0.73307, 2.0988", \
+                        "0.081310, 0.088450, 0.10186, 0.13068, 0.26713, 0.73285, 2.0989", \
+                        "0.079741, 0.087164, 0.10087, 0.13014, 0.26697, 0.73318, 2.0990", \
+                        "0.078054, 0.085723, 0.099667, 0.12975, 0.26712, 0.73329, 2.0993");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033629, 0.037673, 0.047019, 0.067164, 0.11470, 0.24757, 0.65901", \
-                        "0.033635, 0.037680, 0.047017, 0.067203, 0.11471, 0.24756, 0.65909", \
-                        "0.033636, 0.037683, 0.047015, 0.067219, 0.11471, 0.24758, 0.65907", \
-                        "0.033628, 0.037682, 0.046968, 0.067178, 0.11478, 0.24761, 0.65911", \
-                        "0.033629, 0.037686, 0.046978, 0.067210, 0.11475, 0.24759, 0.65903", \
-                        "0.033630, 0.037707, 0.047012, 0.067229, 0.11471, 0.24762, 0.65908", \
-                        "0.033634, 0.037688, 0.046978, 0.067179, 0.11473, 0.24762, 0.65902");
+                    values ("0.037629, 0.041618, 0.051143, 0.073312, 0.12868, 0.28709, 0.77198", \
+                        "0.037632, 0.041635, 0.051157, 0.073307, 0.12869, 0.28692, 0.77200", \
+                        "0.037637, 0.041617, 0.051150, 0.073320, 0.12868, 0.28691, 0.77177", \
+                        "0.037630, 0.041584, 0.051182, 0.073322, 0.12866, 0.28698, 0.77199", \
+                        "0.037629, 0.041580, 0.051153, 0.073303, 0.12870, 0.28698, 0.77197", \
+                        "0.037650, 0.041571, 0.051177, 0.073323, 0.12871, 0.28691, 0.77192", \
+                        "0.037636, 0.041612, 0.051181, 0.073322, 0.12873, 0.28693, 0.77184");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.054505, 0.055564, 0.059350, 0.071928, 0.11008, 0.22175, 0.54605", \
-                        "0.054406, 0.055459, 0.059227, 0.071820, 0.10998, 0.22164, 0.54594", \
-                        "0.054269, 0.055332, 0.059102, 0.071706, 0.10985, 0.22153, 0.54582", \
-                        "0.054372, 0.055441, 0.059229, 0.071812, 0.10997, 0.22162, 0.54591", \
-                        "0.055375, 0.056448, 0.060265, 0.072857, 0.11099, 0.22260, 0.54695", \
-                        "0.061377, 0.062461, 0.066289, 0.078886, 0.11694, 0.22850, 0.55288", \
-                        "0.081091, 0.082205, 0.086051, 0.098592, 0.13651, 0.24779, 0.57219");
+                    values ("0.048395, 0.049615, 0.053645, 0.066474, 0.10474, 0.21640, 0.54060", \
+                        "0.048264, 0.049479, 0.053534, 0.066355, 0.10462, 0.21627, 0.54048", \
+                        "0.048159, 0.049370, 0.053426, 0.066250, 0.10451, 0.21618, 0.54038", \
+                        "0.048288, 0.049509, 0.053565, 0.066382, 0.10463, 0.21629, 0.54050", \
+                        "0.049167, 0.050401, 0.054468, 0.067297, 0.10554, 0.21718, 0.54143", \
+                        "0.053909, 0.055156, 0.059247, 0.072061, 0.11027, 0.22185, 0.54616", \
+                        "0.070593, 0.071879, 0.075963, 0.088709, 0.12675, 0.23814, 0.56248");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.076405, 0.074855, 0.070455, 0.057646, 0.019958, -0.090915, -0.41464", \
-                        "0.076047, 0.074516, 0.070116, 0.057305, 0.019616, -0.091247, -0.41498", \
-                        "0.075421, 0.073877, 0.069471, 0.056683, 0.018983, -0.091891, -0.41560", \
-                        "0.074519, 0.072973, 0.068560, 0.055763, 0.018051, -0.092829, -0.41655", \
-                        "0.073547, 0.071996, 0.067577, 0.054773, 0.017061, -0.093841, -0.41755", \
-                        "0.072706, 0.071148, 0.066742, 0.053943, 0.016211, -0.094642, -0.41837", \
-                        "0.071997, 0.070451, 0.066032, 0.053223, 0.015503, -0.095280, -0.41901");
+                    values ("0.066441, 0.064904, 0.060504, 0.047694, 0.0099613, -0.10098, -0.42473", \
+                        "0.066122, 0.064584, 0.060186, 0.047381, 0.0096538, -0.10129, -0.42507", \
+                        "0.065572, 0.064034, 0.059634, 0.046834, 0.0091004, -0.10184, -0.42560", \
+                        "0.064790, 0.063249, 0.058839, 0.046038, 0.0082867, -0.10265, -0.42642", \
+                        "0.063927, 0.062387, 0.057975, 0.045166, 0.0074106, -0.10351, -0.42731", \
+                        "0.063171, 0.061638, 0.057221, 0.044408, 0.0066496, -0.10424, -0.42801", \
+                        "0.062554, 0.061005, 0.056598, 0.043777, 0.0060377, -0.10484, -0.42859");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.26585, 0.28245, 0.31799, 0.37583, 0.48087, 0.77909, 1.6484", \
-                        "0.27339, 0.28993, 0.32555, 0.38325, 0.48832, 0.78655, 1.6558", \
-                        "0.29140, 0.30785, 0.34334, 0.40115, 0.50614, 0.80442, 1.6737", \
-                        "0.33479, 0.35137, 0.38698, 0.44450, 0.54951, 0.84769, 1.7171", \
-                        "0.44059, 0.45701, 0.49231, 0.54944, 0.65433, 0.95244, 1.8219", \
-                        "0.70586, 0.72215, 0.75706, 0.81382, 0.91854, 1.2165, 2.0861", \
-                        "1.3521, 1.3681, 1.4026, 1.4589, 1.5632, 1.8608, 2.7302");
+                    values ("0.27755, 0.29246, 0.32505, 0.38051, 0.49380, 0.81794, 1.7613", \
+                        "0.28551, 0.30033, 0.33298, 0.38829, 0.50161, 0.82568, 1.7691", \
+                        "0.30391, 0.31873, 0.35135, 0.40665, 0.51992, 0.84409, 1.7875", \
+                        "0.34762, 0.36252, 0.39509, 0.45027, 0.56347, 0.88764, 1.8309", \
+                        "0.45215, 0.46686, 0.49919, 0.55407, 0.66712, 0.99135, 1.9349", \
+                        "0.70921, 0.72386, 0.75608, 0.81044, 0.92346, 1.2475, 2.1911", \
+                        "1.3402, 1.3548, 1.3863, 1.4401, 1.5527, 1.8764, 2.8200");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("1.3130, 1.3199, 1.3355, 1.3662, 1.4246, 1.5490, 1.8740", \
-                        "1.3174, 1.3244, 1.3400, 1.3707, 1.4292, 1.5536, 1.8787", \
-                        "1.3300, 1.3370, 1.3525, 1.3833, 1.4417, 1.5660, 1.8911", \
-                        "1.3660, 1.3730, 1.3885, 1.4191, 1.4775, 1.6018, 1.9270", \
-                        "1.4640, 1.4710, 1.4864, 1.5171, 1.5752, 1.6990, 2.0241", \
-                        "1.7064, 1.7133, 1.7288, 1.7594, 1.8176, 1.9418, 2.2663", \
-                        "2.2805, 2.2875, 2.3030, 2.3337, 2.3920, 2.5169, 2.8412");
+                    values ("1.2135, 1.2203, 1.2360, 1.2678, 1.3301, 1.4669, 1.8300", \
+                        "1.2181, 1.2249, 1.2406, 1.2724, 1.3349, 1.4717, 1.8347", \
+                        "1.2313, 1.2380, 1.2537, 1.2858, 1.3481, 1.4850, 1.8479", \
+                        "1.2685, 1.2753, 1.2908, 1.3225, 1.3850, 1.5218, 1.8850", \
+                        "1.3673, 1.3741, 1.3898, 1.4214, 1.4835, 1.6201, 1.9828", \
+                        "1.6099, 1.6167, 1.6324, 1.6641, 1.7263, 1.8630, 2.2254", \
+                        "2.1838, 2.1906, 2.2063, 2.2380, 2.3004, 2.4378, 2.8001");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.085461, 0.093912, 0.10813, 0.12937, 0.24283, 0.66322, 1.9029", \
-                        "0.085355, 0.093712, 0.10790, 0.12932, 0.24289, 0.66324, 1.9028", \
-                        "0.085040, 0.093713, 0.10800, 0.12926, 0.24294, 0.66324, 1.9027", \
-                        "0.085062, 0.093511, 0.10779, 0.12903, 0.24302, 0.66312, 1.9028", \
-                        "0.083943, 0.092455, 0.10688, 0.12843, 0.24299, 0.66308, 1.9028", \
-                        "0.082909, 0.091332, 0.10539, 0.12780, 0.24290, 0.66337, 1.9025", \
-                        "0.081657, 0.089984, 0.10446, 0.12735, 0.24296, 0.66359, 1.9029");
+                    values ("0.082201, 0.089891, 0.10346, 0.13146, 0.26734, 0.73277, 2.0991", \
+                        "0.081951, 0.089433, 0.10303, 0.13147, 0.26715, 0.73279, 2.0990", \
+                        "0.081927, 0.089526, 0.10306, 0.13124, 0.26733, 0.73294, 2.0991", \
+                        "0.081828, 0.089404, 0.10298, 0.13123, 0.26733, 0.73307, 2.0988", \
+                        "0.081310, 0.088450, 0.10186, 0.13068, 0.26713, 0.73285, 2.0989", \
+                        "0.079741, 0.087164, 0.10087, 0.13014, 0.26697, 0.73318, 2.0990", \
+                        "0.078054, 0.085723, 0.099667, 0.12975, 0.26712, 0.73329, 2.0993");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033629, 0.037673, 0.047019, 0.067164, 0.11470, 0.24757, 0.65901", \
-                        "0.033635, 0.037680, 0.047017, 0.067203, 0.11471, 0.24756, 0.65909", \
-                        "0.033636, 0.037683, 0.047015, 0.067219, 0.11471, 0.24758, 0.65907", \
-                        "0.033628, 0.037682, 0.046968, 0.067178, 0.11478, 0.24761, 0.65911", \
-                        "0.033629, 0.037686, 0.046978, 0.067210, 0.11475, 0.24759, 0.65903", \
-                        "0.033630, 0.037707, 0.047012, 0.067229, 0.11471, 0.24762, 0.65908", \
-                        "0.033634, 0.037688, 0.046978, 0.067179, 0.11473, 0.24762, 0.65902");
+                    values ("0.037629, 0.041618, 0.051143, 0.073312, 0.12868, 0.28709, 0.77198", \
+                        "0.037632, 0.041635, 0.051157, 0.073307, 0.12869, 0.28692, 0.77200", \
+                        "0.037637, 0.041617, 0.051150, 0.073320, 0.12868, 0.28691, 0.77177", \
+                        "0.037630, 0.041584, 0.051182, 0.073322, 0.12866, 0.28698, 0.77199", \
+                        "0.037629, 0.041580, 0.051153, 0.073303, 0.12870, 0.28698, 0.77197", \
+                        "0.037650, 0.041571, 0.051177, 0.073323, 0.12871, 0.28691, 0.77192", \
+                        "0.037636, 0.041612, 0.051181, 0.073322, 0.12873, 0.28693, 0.77184");
                 }
             }
         }

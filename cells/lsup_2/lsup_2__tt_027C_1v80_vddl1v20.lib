@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044819;
-            rise_capacitance : 0.0044807;
-            fall_capacitance : 0.0044830;
+            capacitance : 0.0045226;
+            rise_capacitance : 0.0045241;
+            fall_capacitance : 0.0045211;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.23966;
+            max_capacitance : 0.21254;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.092835, 0.099721, 0.11623, 0.15599, 0.26084, 0.56032, 1.4297", \
-                        "0.099798, 0.10669, 0.12318, 0.16293, 0.26775, 0.56728, 1.4367", \
-                        "0.11635, 0.12323, 0.13972, 0.17942, 0.28424, 0.58370, 1.4532", \
-                        "0.15633, 0.16318, 0.17957, 0.21903, 0.32371, 0.62335, 1.4930", \
-                        "0.25419, 0.26103, 0.27727, 0.31639, 0.42081, 0.72056, 1.5904", \
-                        "0.47067, 0.47985, 0.49924, 0.53929, 0.64293, 0.94233, 1.8125", \
-                        "0.93205, 0.94455, 0.97037, 1.0154, 1.1184, 1.4170, 2.2868");
+                    values ("0.10307, 0.11026, 0.12787, 0.17049, 0.28376, 0.60840, 1.5516", \
+                        "0.11023, 0.11740, 0.13500, 0.17762, 0.29091, 0.61560, 1.5589", \
+                        "0.12687, 0.13404, 0.15165, 0.19422, 0.30750, 0.63220, 1.5755", \
+                        "0.16655, 0.17372, 0.19121, 0.23358, 0.34681, 0.67169, 1.6151", \
+                        "0.26356, 0.27059, 0.28783, 0.32988, 0.44296, 0.76799, 1.7116", \
+                        "0.47935, 0.48809, 0.50725, 0.54971, 0.66219, 0.98705, 1.9310", \
+                        "0.93013, 0.94180, 0.96675, 1.0128, 1.1247, 1.4491, 2.3929");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.46835, 0.47525, 0.49080, 0.52149, 0.58002, 0.70489, 1.0300", \
-                        "0.47312, 0.48006, 0.49559, 0.52629, 0.58481, 0.70969, 1.0348", \
-                        "0.48734, 0.49425, 0.50977, 0.54048, 0.59896, 0.72384, 1.0490", \
-                        "0.52619, 0.53309, 0.54862, 0.57927, 0.63776, 0.76260, 1.0877", \
-                        "0.62339, 0.63030, 0.64580, 0.67641, 0.73476, 0.85959, 1.1846", \
-                        "0.85392, 0.86085, 0.87633, 0.90699, 0.96542, 1.0901, 1.4152", \
-                        "1.3758, 1.3827, 1.3982, 1.4289, 1.4874, 1.6121, 1.9370");
+                    values ("0.46043, 0.46730, 0.48301, 0.51487, 0.57739, 0.71462, 1.0777", \
+                        "0.46547, 0.47230, 0.48801, 0.51985, 0.58239, 0.71969, 1.0829", \
+                        "0.47986, 0.48666, 0.50237, 0.53425, 0.59676, 0.73402, 1.0972", \
+                        "0.51860, 0.52542, 0.54111, 0.57295, 0.63540, 0.77268, 1.1359", \
+                        "0.61536, 0.62215, 0.63779, 0.66960, 0.73193, 0.86910, 1.2323", \
+                        "0.84494, 0.85170, 0.86739, 0.89919, 0.96161, 1.0987, 1.4617", \
+                        "1.3582, 1.3651, 1.3807, 1.4125, 1.4750, 1.6122, 1.9750");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.028130, 0.033679, 0.049185, 0.095114, 0.23760, 0.66240, 1.9021", \
-                        "0.028246, 0.033666, 0.049125, 0.095119, 0.23768, 0.66240, 1.9020", \
-                        "0.028233, 0.033638, 0.049138, 0.095091, 0.23760, 0.66238, 1.9018", \
-                        "0.028074, 0.033561, 0.049022, 0.095100, 0.23769, 0.66215, 1.9022", \
-                        "0.029238, 0.034455, 0.049540, 0.095098, 0.23765, 0.66218, 1.9020", \
-                        "0.042263, 0.047153, 0.058829, 0.098254, 0.23749, 0.66252, 1.9022", \
-                        "0.060899, 0.066551, 0.077611, 0.10793, 0.23877, 0.66283, 1.9023");
+                    values ("0.032916, 0.038706, 0.055683, 0.10640, 0.26380, 0.73219, 2.0982", \
+                        "0.032861, 0.038696, 0.055667, 0.10639, 0.26378, 0.73239, 2.0985", \
+                        "0.032882, 0.038719, 0.055679, 0.10639, 0.26369, 0.73225, 2.0985", \
+                        "0.032746, 0.038614, 0.055589, 0.10622, 0.26380, 0.73227, 2.0986", \
+                        "0.033152, 0.038947, 0.055730, 0.10636, 0.26394, 0.73246, 2.0985", \
+                        "0.044096, 0.048732, 0.062583, 0.10836, 0.26420, 0.73254, 2.0986", \
+                        "0.062510, 0.067940, 0.079185, 0.11632, 0.26486, 0.73277, 2.0985");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033335, 0.037413, 0.046701, 0.066865, 0.11448, 0.24748, 0.65908", \
-                        "0.033334, 0.037417, 0.046682, 0.066858, 0.11447, 0.24749, 0.65902", \
-                        "0.033334, 0.037400, 0.046714, 0.066877, 0.11448, 0.24749, 0.65907", \
-                        "0.033331, 0.037395, 0.046680, 0.066845, 0.11449, 0.24748, 0.65906", \
-                        "0.033332, 0.037390, 0.046695, 0.066816, 0.11458, 0.24749, 0.65905", \
-                        "0.033360, 0.037394, 0.046712, 0.066829, 0.11458, 0.24750, 0.65908", \
-                        "0.033330, 0.037374, 0.046732, 0.066892, 0.11459, 0.24751, 0.65912");
+                    values ("0.037605, 0.041567, 0.051131, 0.073202, 0.12863, 0.28687, 0.77200", \
+                        "0.037581, 0.041558, 0.051144, 0.073201, 0.12864, 0.28681, 0.77201", \
+                        "0.037578, 0.041573, 0.051112, 0.073241, 0.12862, 0.28698, 0.77200", \
+                        "0.037561, 0.041568, 0.051103, 0.073228, 0.12865, 0.28695, 0.77199", \
+                        "0.037564, 0.041528, 0.051109, 0.073228, 0.12863, 0.28698, 0.77203", \
+                        "0.037557, 0.041525, 0.051086, 0.073247, 0.12866, 0.28698, 0.77243", \
+                        "0.037577, 0.041507, 0.051097, 0.073234, 0.12861, 0.28695, 0.77201");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.034735, 0.036275, 0.040875, 0.054378, 0.093132, 0.20478, 0.52889", \
-                        "0.034686, 0.036227, 0.040822, 0.054321, 0.093075, 0.20474, 0.52881", \
-                        "0.034716, 0.036260, 0.040853, 0.054340, 0.093080, 0.20474, 0.52884", \
-                        "0.035258, 0.036801, 0.041374, 0.054790, 0.093481, 0.20518, 0.52934", \
-                        "0.038655, 0.040159, 0.044649, 0.057960, 0.096573, 0.20834, 0.53261", \
-                        "0.048885, 0.050293, 0.054616, 0.067693, 0.10611, 0.21783, 0.54223", \
-                        "0.070795, 0.072067, 0.076173, 0.088959, 0.12706, 0.23848, 0.56290");
+                    values ("0.031459, 0.033018, 0.037646, 0.051150, 0.089783, 0.20134, 0.52537", \
+                        "0.031399, 0.032958, 0.037585, 0.051088, 0.089728, 0.20129, 0.52532", \
+                        "0.031431, 0.032988, 0.037611, 0.051100, 0.089751, 0.20132, 0.52535", \
+                        "0.031945, 0.033507, 0.038113, 0.051543, 0.090169, 0.20179, 0.52587", \
+                        "0.034935, 0.036459, 0.040994, 0.054317, 0.092910, 0.20461, 0.52878", \
+                        "0.043857, 0.045313, 0.049725, 0.062863, 0.10130, 0.21300, 0.53731", \
+                        "0.062564, 0.063914, 0.068145, 0.081031, 0.11920, 0.23068, 0.55504");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.047467, 0.045928, 0.041547, 0.028836, -0.0087350, -0.11962, -0.44343", \
-                        "0.047043, 0.045517, 0.041136, 0.028415, -0.0091645, -0.12004, -0.44385", \
-                        "0.046446, 0.044907, 0.040537, 0.027828, -0.0097757, -0.12065, -0.44445", \
-                        "0.045844, 0.044308, 0.039934, 0.027206, -0.010411, -0.12128, -0.44509", \
-                        "0.045370, 0.043841, 0.039454, 0.026741, -0.010892, -0.12177, -0.44557", \
-                        "0.045063, 0.043515, 0.039120, 0.026409, -0.011215, -0.12211, -0.44590", \
-                        "0.047509, 0.045972, 0.041582, 0.028849, -0.0087899, -0.11966, -0.44343");
+                    values ("0.043183, 0.041654, 0.037276, 0.024542, -0.013127, -0.12407, -0.44790", \
+                        "0.042826, 0.041299, 0.036920, 0.024183, -0.013487, -0.12442, -0.44826", \
+                        "0.042313, 0.040781, 0.036407, 0.023666, -0.014013, -0.12495, -0.44878", \
+                        "0.041763, 0.040236, 0.035851, 0.023107, -0.014589, -0.12553, -0.44935", \
+                        "0.041332, 0.039792, 0.035401, 0.022654, -0.015048, -0.12599, -0.44980", \
+                        "0.041035, 0.039496, 0.035109, 0.022362, -0.015344, -0.12629, -0.45010", \
+                        "0.043346, 0.041816, 0.037430, 0.024674, -0.013036, -0.12397, -0.44776");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.092835, 0.099721, 0.11623, 0.15599, 0.26084, 0.56032, 1.4297", \
-                        "0.099798, 0.10669, 0.12318, 0.16293, 0.26775, 0.56728, 1.4367", \
-                        "0.11635, 0.12323, 0.13972, 0.17942, 0.28424, 0.58370, 1.4532", \
-                        "0.15633, 0.16318, 0.17957, 0.21903, 0.32371, 0.62335, 1.4930", \
-                        "0.25419, 0.26103, 0.27727, 0.31639, 0.42081, 0.72056, 1.5904", \
-                        "0.47067, 0.47985, 0.49924, 0.53929, 0.64293, 0.94233, 1.8125", \
-                        "0.93205, 0.94455, 0.97037, 1.0154, 1.1184, 1.4170, 2.2868");
+                    values ("0.10307, 0.11026, 0.12787, 0.17049, 0.28376, 0.60840, 1.5516", \
+                        "0.11023, 0.11740, 0.13500, 0.17762, 0.29091, 0.61560, 1.5589", \
+                        "0.12687, 0.13404, 0.15165, 0.19422, 0.30750, 0.63220, 1.5755", \
+                        "0.16655, 0.17372, 0.19121, 0.23358, 0.34681, 0.67169, 1.6151", \
+                        "0.26356, 0.27059, 0.28783, 0.32988, 0.44296, 0.76799, 1.7116", \
+                        "0.47935, 0.48809, 0.50725, 0.54971, 0.66219, 0.98705, 1.9310", \
+                        "0.93013, 0.94180, 0.96675, 1.0128, 1.1247, 1.4491, 2.3929");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.46835, 0.47525, 0.49080, 0.52149, 0.58002, 0.70489, 1.0300", \
-                        "0.47312, 0.48006, 0.49559, 0.52629, 0.58481, 0.70969, 1.0348", \
-                        "0.48734, 0.49425, 0.50977, 0.54048, 0.59896, 0.72384, 1.0490", \
-                        "0.52619, 0.53309, 0.54862, 0.57927, 0.63776, 0.76260, 1.0877", \
-                        "0.62339, 0.63030, 0.64580, 0.67641, 0.73476, 0.85959, 1.1846", \
-                        "0.85392, 0.86085, 0.87633, 0.90699, 0.96542, 1.0901, 1.4152", \
-                        "1.3758, 1.3827, 1.3982, 1.4289, 1.4874, 1.6121, 1.9370");
+                    values ("0.46043, 0.46730, 0.48301, 0.51487, 0.57739, 0.71462, 1.0777", \
+                        "0.46547, 0.47230, 0.48801, 0.51985, 0.58239, 0.71969, 1.0829", \
+                        "0.47986, 0.48666, 0.50237, 0.53425, 0.59676, 0.73402, 1.0972", \
+                        "0.51860, 0.52542, 0.54111, 0.57295, 0.63540, 0.77268, 1.1359", \
+                        "0.61536, 0.62215, 0.63779, 0.66960, 0.73193, 0.86910, 1.2323", \
+                        "0.84494, 0.85170, 0.86739, 0.89919, 0.96161, 1.0987, 1.4617", \
+                        "1.3582, 1.3651, 1.3807, 1.4125, 1.4750, 1.6122, 1.9750");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.028130, 0.033679, 0.049185, 0.095114, 0.23760, 0.66240, 1.9021", \
-                        "0.028246, 0.033666, 0.049125, 0.095119, 0.23768, 0.66240, 1.9020", \
-                        "0.028233, 0.033638, 0.049138, 0.095091, 0.23760, 0.66238, 1.9018", \
-                        "0.028074, 0.033561, 0.049022, 0.095100, 0.23769, 0.66215, 1.9022", \
-                        "0.029238, 0.034455, 0.049540, 0.095098, 0.23765, 0.66218, 1.9020", \
-                        "0.042263, 0.047153, 0.058829, 0.098254, 0.23749, 0.66252, 1.9022", \
-                        "0.060899, 0.066551, 0.077611, 0.10793, 0.23877, 0.66283, 1.9023");
+                    values ("0.032916, 0.038706, 0.055683, 0.10640, 0.26380, 0.73219, 2.0982", \
+                        "0.032861, 0.038696, 0.055667, 0.10639, 0.26378, 0.73239, 2.0985", \
+                        "0.032882, 0.038719, 0.055679, 0.10639, 0.26369, 0.73225, 2.0985", \
+                        "0.032746, 0.038614, 0.055589, 0.10622, 0.26380, 0.73227, 2.0986", \
+                        "0.033152, 0.038947, 0.055730, 0.10636, 0.26394, 0.73246, 2.0985", \
+                        "0.044096, 0.048732, 0.062583, 0.10836, 0.26420, 0.73254, 2.0986", \
+                        "0.062510, 0.067940, 0.079185, 0.11632, 0.26486, 0.73277, 2.0985");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033335, 0.037413, 0.046701, 0.066865, 0.11448, 0.24748, 0.65908", \
-                        "0.033334, 0.037417, 0.046682, 0.066858, 0.11447, 0.24749, 0.65902", \
-                        "0.033334, 0.037400, 0.046714, 0.066877, 0.11448, 0.24749, 0.65907", \
-                        "0.033331, 0.037395, 0.046680, 0.066845, 0.11449, 0.24748, 0.65906", \
-                        "0.033332, 0.037390, 0.046695, 0.066816, 0.11458, 0.24749, 0.65905", \
-                        "0.033360, 0.037394, 0.046712, 0.066829, 0.11458, 0.24750, 0.65908", \
-                        "0.033330, 0.037374, 0.046732, 0.066892, 0.11459, 0.24751, 0.65912");
+                    values ("0.037605, 0.041567, 0.051131, 0.073202, 0.12863, 0.28687, 0.77200", \
+                        "0.037581, 0.041558, 0.051144, 0.073201, 0.12864, 0.28681, 0.77201", \
+                        "0.037578, 0.041573, 0.051112, 0.073241, 0.12862, 0.28698, 0.77200", \
+                        "0.037561, 0.041568, 0.051103, 0.073228, 0.12865, 0.28695, 0.77199", \
+                        "0.037564, 0.041528, 0.051109, 0.073228, 0.12863, 0.28698, 0.77203", \
+                        "0.037557, 0.041525, 0.051086, 0.073247, 0.12866, 0.28698, 0.77243", \
+                        "0.037577, 0.041507, 0.051097, 0.073234, 0.12861, 0.28695, 0.77201");
                 }
             }
         }

@@ -52,13 +52,13 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v40") {
     }
     cell ("gatelabs__lsup_2") {
         area : 47.546;
-        cell_leakage_power : 0.025677;
+        cell_leakage_power : 0.025678;
         leakage_power () {
-            value : 0.028114;
+            value : 0.028115;
             when : "!A";
         }
         leakage_power () {
-            value : 0.023240;
+            value : 0.023241;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045819;
-            rise_capacitance : 0.0045789;
-            fall_capacitance : 0.0045849;
+            capacitance : 0.0046209;
+            rise_capacitance : 0.0046208;
+            fall_capacitance : 0.0046209;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.23973;
+            max_capacitance : 0.21259;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.062614, 0.068204, 0.082949, 0.12156, 0.22604, 0.52526, 1.3945", \
-                        "0.068873, 0.074474, 0.089195, 0.12778, 0.23223, 0.53152, 1.4008", \
-                        "0.083836, 0.089395, 0.10404, 0.14247, 0.24694, 0.54634, 1.4157", \
-                        "0.11966, 0.12514, 0.13957, 0.17773, 0.28222, 0.58181, 1.4514", \
-                        "0.19418, 0.20047, 0.21568, 0.25377, 0.35796, 0.65771, 1.5276", \
-                        "0.33877, 0.34733, 0.36585, 0.40538, 0.50921, 0.80874, 1.6788", \
-                        "0.63794, 0.64960, 0.67426, 0.71808, 0.82119, 1.1201, 1.9899");
+                    values ("0.070733, 0.076994, 0.093318, 0.13498, 0.24789, 0.57230, 1.5154", \
+                        "0.077063, 0.083316, 0.099635, 0.14128, 0.25423, 0.57867, 1.5218", \
+                        "0.091973, 0.098220, 0.11445, 0.15600, 0.26900, 0.59350, 1.5368", \
+                        "0.12764, 0.13376, 0.14978, 0.19114, 0.30425, 0.62907, 1.5724", \
+                        "0.20329, 0.20983, 0.22627, 0.26753, 0.38049, 0.70554, 1.6492", \
+                        "0.34901, 0.35723, 0.37570, 0.41786, 0.53061, 0.85559, 1.7994", \
+                        "0.64065, 0.65184, 0.67545, 0.72049, 0.83254, 1.1573, 2.1011");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.32923, 0.33615, 0.35170, 0.38239, 0.44087, 0.56568, 0.89073", \
-                        "0.33285, 0.33975, 0.35531, 0.38602, 0.44448, 0.56929, 0.89441", \
-                        "0.34574, 0.35261, 0.36814, 0.39882, 0.45725, 0.58210, 0.90727", \
-                        "0.38195, 0.38887, 0.40433, 0.43499, 0.49341, 0.61822, 0.94341", \
-                        "0.47140, 0.47831, 0.49380, 0.52443, 0.58281, 0.70764, 1.0327", \
-                        "0.66609, 0.67297, 0.68848, 0.71908, 0.77747, 0.90219, 1.2274", \
-                        "1.0267, 1.0336, 1.0492, 1.0799, 1.1384, 1.2634, 1.5884");
+                    values ("0.33426, 0.34106, 0.35679, 0.38864, 0.45112, 0.58836, 0.95154", \
+                        "0.33791, 0.34480, 0.36050, 0.39237, 0.45484, 0.59208, 0.95525", \
+                        "0.35065, 0.35747, 0.37313, 0.40497, 0.46745, 0.60472, 0.96780", \
+                        "0.38630, 0.39313, 0.40874, 0.44057, 0.50301, 0.64022, 1.0034", \
+                        "0.47493, 0.48179, 0.49743, 0.52921, 0.59162, 0.72885, 1.0918", \
+                        "0.66503, 0.67185, 0.68749, 0.71925, 0.78163, 0.91876, 1.2817", \
+                        "1.0148, 1.0215, 1.0373, 1.0691, 1.1317, 1.2692, 1.6322");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.020719, 0.026497, 0.043555, 0.092435, 0.23697, 0.66212, 1.9017", \
-                        "0.020703, 0.026525, 0.043596, 0.092422, 0.23686, 0.66213, 1.9017", \
-                        "0.020711, 0.026534, 0.043611, 0.092483, 0.23702, 0.66212, 1.9016", \
-                        "0.021027, 0.026785, 0.043649, 0.092376, 0.23706, 0.66218, 1.9018", \
-                        "0.026872, 0.031806, 0.046648, 0.093223, 0.23703, 0.66191, 1.9020", \
-                        "0.039356, 0.044350, 0.056389, 0.097027, 0.23772, 0.66234, 1.9017", \
-                        "0.056975, 0.062932, 0.073779, 0.10570, 0.23850, 0.66255, 1.9018");
+                    values ("0.025874, 0.032388, 0.050915, 0.10424, 0.26334, 0.73213, 2.0982", \
+                        "0.025864, 0.032396, 0.050893, 0.10424, 0.26353, 0.73217, 2.0983", \
+                        "0.025892, 0.032362, 0.050871, 0.10422, 0.26333, 0.73201, 2.0983", \
+                        "0.026091, 0.032470, 0.050958, 0.10410, 0.26352, 0.73191, 2.0980", \
+                        "0.030631, 0.036237, 0.053207, 0.10486, 0.26357, 0.73219, 2.0981", \
+                        "0.041479, 0.046315, 0.060540, 0.10774, 0.26433, 0.73233, 2.0982", \
+                        "0.058564, 0.063814, 0.075553, 0.11433, 0.26476, 0.73256, 2.0981");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033273, 0.037337, 0.046625, 0.066828, 0.11443, 0.24747, 0.65904", \
-                        "0.033271, 0.037347, 0.046647, 0.066795, 0.11442, 0.24748, 0.65908", \
-                        "0.033269, 0.037334, 0.046654, 0.066819, 0.11447, 0.24752, 0.65910", \
-                        "0.033265, 0.037357, 0.046587, 0.066807, 0.11443, 0.24748, 0.65913", \
-                        "0.033289, 0.037308, 0.046646, 0.066815, 0.11451, 0.24748, 0.65903", \
-                        "0.033278, 0.037299, 0.046609, 0.066797, 0.11444, 0.24749, 0.65907", \
-                        "0.033398, 0.037466, 0.046779, 0.067017, 0.11476, 0.24792, 0.65915");
+                    values ("0.037562, 0.041511, 0.051103, 0.073232, 0.12866, 0.28687, 0.77200", \
+                        "0.037595, 0.041548, 0.051109, 0.073231, 0.12865, 0.28700, 0.77198", \
+                        "0.037552, 0.041521, 0.051121, 0.073234, 0.12866, 0.28678, 0.77199", \
+                        "0.037558, 0.041514, 0.051120, 0.073227, 0.12863, 0.28693, 0.77199", \
+                        "0.037586, 0.041527, 0.051091, 0.073227, 0.12866, 0.28700, 0.77191", \
+                        "0.037512, 0.041517, 0.051073, 0.073200, 0.12866, 0.28695, 0.77192", \
+                        "0.037682, 0.041667, 0.051234, 0.073416, 0.12901, 0.28734, 0.77162");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.031764, 0.033417, 0.038197, 0.051842, 0.090519, 0.20204, 0.52606", \
-                        "0.031733, 0.033388, 0.038166, 0.051794, 0.090483, 0.20201, 0.52604", \
-                        "0.031853, 0.033493, 0.038241, 0.051816, 0.090520, 0.20208, 0.52611", \
-                        "0.032824, 0.034430, 0.039092, 0.052585, 0.091299, 0.20297, 0.52711", \
-                        "0.036607, 0.038147, 0.042697, 0.056048, 0.094698, 0.20646, 0.53071", \
-                        "0.045476, 0.046905, 0.051280, 0.064396, 0.10288, 0.21460, 0.53900", \
-                        "0.064712, 0.066019, 0.070163, 0.083003, 0.12116, 0.23264, 0.55708");
+                    values ("0.028695, 0.030345, 0.035123, 0.048697, 0.087229, 0.19868, 0.52266", \
+                        "0.028650, 0.030302, 0.035075, 0.048646, 0.087187, 0.19865, 0.52263", \
+                        "0.028764, 0.030407, 0.035145, 0.048689, 0.087265, 0.19875, 0.52275", \
+                        "0.029677, 0.031283, 0.035959, 0.049436, 0.088065, 0.19966, 0.52371", \
+                        "0.033137, 0.034687, 0.039267, 0.052626, 0.091246, 0.20293, 0.52710", \
+                        "0.041006, 0.042476, 0.046912, 0.060092, 0.098580, 0.21027, 0.53456", \
+                        "0.057475, 0.058845, 0.063114, 0.076056, 0.11427, 0.22580, 0.55016");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.045931, 0.044407, 0.040030, 0.027335, -0.010261, -0.12115, -0.44499", \
-                        "0.045266, 0.043735, 0.039368, 0.026667, -0.010947, -0.12184, -0.44566", \
-                        "0.044515, 0.042973, 0.038588, 0.025877, -0.011737, -0.12264, -0.44645", \
-                        "0.043878, 0.042339, 0.037948, 0.025235, -0.012393, -0.12329, -0.44710", \
-                        "0.043457, 0.041920, 0.037534, 0.024823, -0.012821, -0.12372, -0.44752", \
-                        "0.044634, 0.043081, 0.038702, 0.025982, -0.011653, -0.12256, -0.44636", \
-                        "0.047630, 0.046090, 0.041706, 0.028972, -0.0086805, -0.11957, -0.44334");
+                    values ("0.042366, 0.040846, 0.036465, 0.023738, -0.013937, -0.12490, -0.44873", \
+                        "0.041797, 0.040277, 0.035903, 0.023177, -0.014509, -0.12547, -0.44930", \
+                        "0.041129, 0.039590, 0.035208, 0.022477, -0.015213, -0.12617, -0.44999", \
+                        "0.040522, 0.038978, 0.034595, 0.021857, -0.015843, -0.12680, -0.45062", \
+                        "0.040142, 0.038600, 0.034217, 0.021473, -0.016234, -0.12719, -0.45101", \
+                        "0.041179, 0.039648, 0.035265, 0.022522, -0.015190, -0.12614, -0.44996", \
+                        "0.043742, 0.042197, 0.037815, 0.025052, -0.012665, -0.12360, -0.44741");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.062614, 0.068204, 0.082949, 0.12156, 0.22604, 0.52526, 1.3945", \
-                        "0.068873, 0.074474, 0.089195, 0.12778, 0.23223, 0.53152, 1.4008", \
-                        "0.083836, 0.089395, 0.10404, 0.14247, 0.24694, 0.54634, 1.4157", \
-                        "0.11966, 0.12514, 0.13957, 0.17773, 0.28222, 0.58181, 1.4514", \
-                        "0.19418, 0.20047, 0.21568, 0.25377, 0.35796, 0.65771, 1.5276", \
-                        "0.33877, 0.34733, 0.36585, 0.40538, 0.50921, 0.80874, 1.6788", \
-                        "0.63794, 0.64960, 0.67426, 0.71808, 0.82119, 1.1201, 1.9899");
+                    values ("0.070733, 0.076994, 0.093318, 0.13498, 0.24789, 0.57230, 1.5154", \
+                        "0.077063, 0.083316, 0.099635, 0.14128, 0.25423, 0.57867, 1.5218", \
+                        "0.091973, 0.098220, 0.11445, 0.15600, 0.26900, 0.59350, 1.5368", \
+                        "0.12764, 0.13376, 0.14978, 0.19114, 0.30425, 0.62907, 1.5724", \
+                        "0.20329, 0.20983, 0.22627, 0.26753, 0.38049, 0.70554, 1.6492", \
+                        "0.34901, 0.35723, 0.37570, 0.41786, 0.53061, 0.85559, 1.7994", \
+                        "0.64065, 0.65184, 0.67545, 0.72049, 0.83254, 1.1573, 2.1011");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.32923, 0.33615, 0.35170, 0.38239, 0.44087, 0.56568, 0.89073", \
-                        "0.33285, 0.33975, 0.35531, 0.38602, 0.44448, 0.56929, 0.89441", \
-                        "0.34574, 0.35261, 0.36814, 0.39882, 0.45725, 0.58210, 0.90727", \
-                        "0.38195, 0.38887, 0.40433, 0.43499, 0.49341, 0.61822, 0.94341", \
-                        "0.47140, 0.47831, 0.49380, 0.52443, 0.58281, 0.70764, 1.0327", \
-                        "0.66609, 0.67297, 0.68848, 0.71908, 0.77747, 0.90219, 1.2274", \
-                        "1.0267, 1.0336, 1.0492, 1.0799, 1.1384, 1.2634, 1.5884");
+                    values ("0.33426, 0.34106, 0.35679, 0.38864, 0.45112, 0.58836, 0.95154", \
+                        "0.33791, 0.34480, 0.36050, 0.39237, 0.45484, 0.59208, 0.95525", \
+                        "0.35065, 0.35747, 0.37313, 0.40497, 0.46745, 0.60472, 0.96780", \
+                        "0.38630, 0.39313, 0.40874, 0.44057, 0.50301, 0.64022, 1.0034", \
+                        "0.47493, 0.48179, 0.49743, 0.52921, 0.59162, 0.72885, 1.0918", \
+                        "0.66503, 0.67185, 0.68749, 0.71925, 0.78163, 0.91876, 1.2817", \
+                        "1.0148, 1.0215, 1.0373, 1.0691, 1.1317, 1.2692, 1.6322");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.020719, 0.026497, 0.043555, 0.092435, 0.23697, 0.66212, 1.9017", \
-                        "0.020703, 0.026525, 0.043596, 0.092422, 0.23686, 0.66213, 1.9017", \
-                        "0.020711, 0.026534, 0.043611, 0.092483, 0.23702, 0.66212, 1.9016", \
-                        "0.021027, 0.026785, 0.043649, 0.092376, 0.23706, 0.66218, 1.9018", \
-                        "0.026872, 0.031806, 0.046648, 0.093223, 0.23703, 0.66191, 1.9020", \
-                        "0.039356, 0.044350, 0.056389, 0.097027, 0.23772, 0.66234, 1.9017", \
-                        "0.056975, 0.062932, 0.073779, 0.10570, 0.23850, 0.66255, 1.9018");
+                    values ("0.025874, 0.032388, 0.050915, 0.10424, 0.26334, 0.73213, 2.0982", \
+                        "0.025864, 0.032396, 0.050893, 0.10424, 0.26353, 0.73217, 2.0983", \
+                        "0.025892, 0.032362, 0.050871, 0.10422, 0.26333, 0.73201, 2.0983", \
+                        "0.026091, 0.032470, 0.050958, 0.10410, 0.26352, 0.73191, 2.0980", \
+                        "0.030631, 0.036237, 0.053207, 0.10486, 0.26357, 0.73219, 2.0981", \
+                        "0.041479, 0.046315, 0.060540, 0.10774, 0.26433, 0.73233, 2.0982", \
+                        "0.058564, 0.063814, 0.075553, 0.11433, 0.26476, 0.73256, 2.0981");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033273, 0.037337, 0.046625, 0.066828, 0.11443, 0.24747, 0.65904", \
-                        "0.033271, 0.037347, 0.046647, 0.066795, 0.11442, 0.24748, 0.65908", \
-                        "0.033269, 0.037334, 0.046654, 0.066819, 0.11447, 0.24752, 0.65910", \
-                        "0.033265, 0.037357, 0.046587, 0.066807, 0.11443, 0.24748, 0.65913", \
-                        "0.033289, 0.037308, 0.046646, 0.066815, 0.11451, 0.24748, 0.65903", \
-                        "0.033278, 0.037299, 0.046609, 0.066797, 0.11444, 0.24749, 0.65907", \
-                        "0.033398, 0.037466, 0.046779, 0.067017, 0.11476, 0.24792, 0.65915");
+                    values ("0.037562, 0.041511, 0.051103, 0.073232, 0.12866, 0.28687, 0.77200", \
+                        "0.037595, 0.041548, 0.051109, 0.073231, 0.12865, 0.28700, 0.77198", \
+                        "0.037552, 0.041521, 0.051121, 0.073234, 0.12866, 0.28678, 0.77199", \
+                        "0.037558, 0.041514, 0.051120, 0.073227, 0.12863, 0.28693, 0.77199", \
+                        "0.037586, 0.041527, 0.051091, 0.073227, 0.12866, 0.28700, 0.77191", \
+                        "0.037512, 0.041517, 0.051073, 0.073200, 0.12866, 0.28695, 0.77192", \
+                        "0.037682, 0.041667, 0.051234, 0.073416, 0.12901, 0.28734, 0.77162");
                 }
             }
         }

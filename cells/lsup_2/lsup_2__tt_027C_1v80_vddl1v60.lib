@@ -54,7 +54,7 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v60") {
         area : 47.546;
         cell_leakage_power : 0.026541;
         leakage_power () {
-            value : 0.028763;
+            value : 0.028764;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046565;
-            rise_capacitance : 0.0046568;
-            fall_capacitance : 0.0046561;
+            capacitance : 0.0046995;
+            rise_capacitance : 0.0046993;
+            fall_capacitance : 0.0046996;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.23971;
+            max_capacitance : 0.21254;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.050422, 0.055768, 0.070143, 0.10830, 0.21242, 0.51150, 1.3807", \
-                        "0.056082, 0.061404, 0.075724, 0.11382, 0.21798, 0.51707, 1.3864", \
-                        "0.069542, 0.074769, 0.088918, 0.12688, 0.23120, 0.53050, 1.3999", \
-                        "0.098431, 0.10374, 0.11780, 0.15552, 0.25988, 0.55950, 1.4291", \
-                        "0.14887, 0.15491, 0.16986, 0.20788, 0.31210, 0.61187, 1.4817", \
-                        "0.23895, 0.24714, 0.26494, 0.30414, 0.40808, 0.70782, 1.5778", \
-                        "0.41503, 0.42632, 0.44982, 0.49276, 0.59593, 0.89502, 1.7651");
+                    values ("0.058176, 0.064240, 0.080232, 0.12141, 0.23406, 0.55837, 1.5014", \
+                        "0.063827, 0.069886, 0.085820, 0.12701, 0.23967, 0.56398, 1.5070", \
+                        "0.077229, 0.083190, 0.098973, 0.14011, 0.25296, 0.57741, 1.5206", \
+                        "0.10626, 0.11222, 0.12788, 0.16888, 0.28195, 0.60674, 1.5500", \
+                        "0.15785, 0.16429, 0.18058, 0.22187, 0.33493, 0.65991, 1.6035", \
+                        "0.25002, 0.25792, 0.27598, 0.31794, 0.43080, 0.75604, 1.6998", \
+                        "0.42242, 0.43282, 0.45542, 0.49973, 0.61190, 0.93675, 1.8809");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.28228, 0.28920, 0.30477, 0.33548, 0.39394, 0.51873, 0.84388", \
-                        "0.28458, 0.29148, 0.30703, 0.33771, 0.39616, 0.52097, 0.84615", \
-                        "0.29589, 0.30282, 0.31830, 0.34894, 0.40738, 0.53219, 0.85724", \
-                        "0.32893, 0.33586, 0.35138, 0.38199, 0.44042, 0.56523, 0.89025", \
-                        "0.40537, 0.41225, 0.42775, 0.45839, 0.51677, 0.64158, 0.96666", \
-                        "0.54274, 0.54968, 0.56521, 0.59586, 0.65424, 0.77902, 1.1042", \
-                        "0.77710, 0.78402, 0.79956, 0.83026, 0.88878, 1.0138, 1.3397");
+                    values ("0.29120, 0.29804, 0.31375, 0.34563, 0.40811, 0.54535, 0.90844", \
+                        "0.29346, 0.30034, 0.31604, 0.34792, 0.41040, 0.54765, 0.91083", \
+                        "0.30435, 0.31117, 0.32686, 0.35870, 0.42115, 0.55839, 0.92141", \
+                        "0.33676, 0.34357, 0.35923, 0.39102, 0.45346, 0.59070, 0.95371", \
+                        "0.41130, 0.41811, 0.43376, 0.46554, 0.52794, 0.66521, 1.0284", \
+                        "0.54417, 0.55101, 0.56669, 0.59848, 0.66084, 0.79806, 1.1611", \
+                        "0.76969, 0.77654, 0.79222, 0.82412, 0.88673, 1.0243, 1.3883");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018732, 0.024675, 0.042162, 0.091663, 0.23650, 0.66194, 1.9014", \
-                        "0.018710, 0.024730, 0.042135, 0.091680, 0.23663, 0.66181, 1.9017", \
-                        "0.018816, 0.024776, 0.042117, 0.091612, 0.23673, 0.66177, 1.9015", \
-                        "0.020249, 0.025845, 0.042585, 0.091726, 0.23644, 0.66180, 1.9018", \
-                        "0.025402, 0.030416, 0.045721, 0.093028, 0.23695, 0.66181, 1.9016", \
-                        "0.037131, 0.041709, 0.054399, 0.096253, 0.23738, 0.66225, 1.9013", \
-                        "0.054282, 0.059831, 0.070729, 0.10412, 0.23828, 0.66255, 1.9019");
+                    values ("0.024131, 0.030689, 0.049550, 0.10357, 0.26302, 0.73181, 2.0981", \
+                        "0.024121, 0.030760, 0.049593, 0.10354, 0.26320, 0.73193, 2.0979", \
+                        "0.024138, 0.030718, 0.049565, 0.10348, 0.26314, 0.73193, 2.0982", \
+                        "0.025142, 0.031503, 0.049925, 0.10358, 0.26331, 0.73202, 2.0980", \
+                        "0.029529, 0.035297, 0.052566, 0.10476, 0.26342, 0.73211, 2.0980", \
+                        "0.039802, 0.044704, 0.059180, 0.10712, 0.26422, 0.73245, 2.0980", \
+                        "0.055585, 0.060679, 0.072600, 0.11278, 0.26492, 0.73297, 2.0983");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033246, 0.037318, 0.046588, 0.066764, 0.11441, 0.24747, 0.65911", \
-                        "0.033254, 0.037313, 0.046585, 0.066713, 0.11441, 0.24746, 0.65911", \
-                        "0.033277, 0.037309, 0.046576, 0.066720, 0.11449, 0.24748, 0.65900", \
-                        "0.033268, 0.037325, 0.046641, 0.066764, 0.11442, 0.24748, 0.65897", \
-                        "0.033248, 0.037320, 0.046622, 0.066818, 0.11450, 0.24748, 0.65902", \
-                        "0.033478, 0.037559, 0.046804, 0.066871, 0.11451, 0.24749, 0.65911", \
-                        "0.033414, 0.037468, 0.046792, 0.067023, 0.11485, 0.24814, 0.65983");
+                    values ("0.037567, 0.041553, 0.051149, 0.073221, 0.12866, 0.28686, 0.77200", \
+                        "0.037568, 0.041546, 0.051113, 0.073228, 0.12858, 0.28689, 0.77235", \
+                        "0.037559, 0.041519, 0.051112, 0.073219, 0.12859, 0.28680, 0.77198", \
+                        "0.037544, 0.041508, 0.051132, 0.073213, 0.12865, 0.28695, 0.77188", \
+                        "0.037535, 0.041520, 0.051102, 0.073197, 0.12867, 0.28687, 0.77168", \
+                        "0.037760, 0.041754, 0.051260, 0.073230, 0.12864, 0.28685, 0.77190", \
+                        "0.037731, 0.041735, 0.051314, 0.073509, 0.12910, 0.28781, 0.77266");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.030654, 0.032363, 0.037215, 0.050873, 0.089470, 0.20092, 0.52491", \
-                        "0.030638, 0.032338, 0.037180, 0.050812, 0.089422, 0.20089, 0.52487", \
-                        "0.030726, 0.032391, 0.037160, 0.050739, 0.089416, 0.20095, 0.52502", \
-                        "0.031753, 0.033384, 0.038078, 0.051591, 0.090304, 0.20197, 0.52608", \
-                        "0.035010, 0.036560, 0.041133, 0.054529, 0.093183, 0.20495, 0.52916", \
-                        "0.042712, 0.044164, 0.048565, 0.061749, 0.10025, 0.21200, 0.53635", \
-                        "0.059891, 0.061204, 0.065388, 0.078268, 0.11648, 0.22802, 0.55247");
+                    values ("0.027636, 0.029338, 0.034165, 0.047711, 0.086163, 0.19757, 0.52153", \
+                        "0.027597, 0.029290, 0.034103, 0.047647, 0.086120, 0.19753, 0.52149", \
+                        "0.027720, 0.029373, 0.034133, 0.047665, 0.086210, 0.19767, 0.52166", \
+                        "0.028699, 0.030331, 0.035018, 0.048514, 0.087149, 0.19870, 0.52275", \
+                        "0.031696, 0.033262, 0.037859, 0.051254, 0.089878, 0.20154, 0.52568", \
+                        "0.038651, 0.040134, 0.044594, 0.057817, 0.096332, 0.20803, 0.53230", \
+                        "0.053571, 0.054954, 0.059248, 0.072224, 0.11050, 0.22207, 0.54643");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.047803, 0.046285, 0.041917, 0.029234, -0.0083605, -0.11929, -0.44310", \
-                        "0.046867, 0.045333, 0.040960, 0.028272, -0.0093397, -0.12026, -0.44406", \
-                        "0.045964, 0.044427, 0.040043, 0.027339, -0.010272, -0.12121, -0.44501", \
-                        "0.045268, 0.043735, 0.039353, 0.026644, -0.010997, -0.12191, -0.44571", \
-                        "0.045420, 0.043875, 0.039496, 0.026776, -0.010864, -0.12177, -0.44556", \
-                        "0.046600, 0.045059, 0.040673, 0.027959, -0.0097058, -0.12061, -0.44438", \
-                        "0.049340, 0.047792, 0.043406, 0.030679, -0.0069842, -0.11789, -0.44167");
+                    values ("0.044416, 0.042889, 0.038512, 0.025793, -0.011885, -0.12286, -0.44669", \
+                        "0.043611, 0.042081, 0.037713, 0.024988, -0.012701, -0.12367, -0.44749", \
+                        "0.042763, 0.041226, 0.036847, 0.024115, -0.013584, -0.12455, -0.44837", \
+                        "0.042087, 0.040551, 0.036172, 0.023431, -0.014279, -0.12524, -0.44906", \
+                        "0.042230, 0.040691, 0.036310, 0.023568, -0.014150, -0.12511, -0.44892", \
+                        "0.043208, 0.041671, 0.037288, 0.024539, -0.013190, -0.12414, -0.44794", \
+                        "0.045529, 0.043995, 0.039602, 0.026841, -0.010882, -0.12184, -0.44564");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.050422, 0.055768, 0.070143, 0.10830, 0.21242, 0.51150, 1.3807", \
-                        "0.056082, 0.061404, 0.075724, 0.11382, 0.21798, 0.51707, 1.3864", \
-                        "0.069542, 0.074769, 0.088918, 0.12688, 0.23120, 0.53050, 1.3999", \
-                        "0.098431, 0.10374, 0.11780, 0.15552, 0.25988, 0.55950, 1.4291", \
-                        "0.14887, 0.15491, 0.16986, 0.20788, 0.31210, 0.61187, 1.4817", \
-                        "0.23895, 0.24714, 0.26494, 0.30414, 0.40808, 0.70782, 1.5778", \
-                        "0.41503, 0.42632, 0.44982, 0.49276, 0.59593, 0.89502, 1.7651");
+                    values ("0.058176, 0.064240, 0.080232, 0.12141, 0.23406, 0.55837, 1.5014", \
+                        "0.063827, 0.069886, 0.085820, 0.12701, 0.23967, 0.56398, 1.5070", \
+                        "0.077229, 0.083190, 0.098973, 0.14011, 0.25296, 0.57741, 1.5206", \
+                        "0.10626, 0.11222, 0.12788, 0.16888, 0.28195, 0.60674, 1.5500", \
+                        "0.15785, 0.16429, 0.18058, 0.22187, 0.33493, 0.65991, 1.6035", \
+                        "0.25002, 0.25792, 0.27598, 0.31794, 0.43080, 0.75604, 1.6998", \
+                        "0.42242, 0.43282, 0.45542, 0.49973, 0.61190, 0.93675, 1.8809");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.28228, 0.28920, 0.30477, 0.33548, 0.39394, 0.51873, 0.84388", \
-                        "0.28458, 0.29148, 0.30703, 0.33771, 0.39616, 0.52097, 0.84615", \
-                        "0.29589, 0.30282, 0.31830, 0.34894, 0.40738, 0.53219, 0.85724", \
-                        "0.32893, 0.33586, 0.35138, 0.38199, 0.44042, 0.56523, 0.89025", \
-                        "0.40537, 0.41225, 0.42775, 0.45839, 0.51677, 0.64158, 0.96666", \
-                        "0.54274, 0.54968, 0.56521, 0.59586, 0.65424, 0.77902, 1.1042", \
-                        "0.77710, 0.78402, 0.79956, 0.83026, 0.88878, 1.0138, 1.3397");
+                    values ("0.29120, 0.29804, 0.31375, 0.34563, 0.40811, 0.54535, 0.90844", \
+                        "0.29346, 0.30034, 0.31604, 0.34792, 0.41040, 0.54765, 0.91083", \
+                        "0.30435, 0.31117, 0.32686, 0.35870, 0.42115, 0.55839, 0.92141", \
+                        "0.33676, 0.34357, 0.35923, 0.39102, 0.45346, 0.59070, 0.95371", \
+                        "0.41130, 0.41811, 0.43376, 0.46554, 0.52794, 0.66521, 1.0284", \
+                        "0.54417, 0.55101, 0.56669, 0.59848, 0.66084, 0.79806, 1.1611", \
+                        "0.76969, 0.77654, 0.79222, 0.82412, 0.88673, 1.0243, 1.3883");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018732, 0.024675, 0.042162, 0.091663, 0.23650, 0.66194, 1.9014", \
-                        "0.018710, 0.024730, 0.042135, 0.091680, 0.23663, 0.66181, 1.9017", \
-                        "0.018816, 0.024776, 0.042117, 0.091612, 0.23673, 0.66177, 1.9015", \
-                        "0.020249, 0.025845, 0.042585, 0.091726, 0.23644, 0.66180, 1.9018", \
-                        "0.025402, 0.030416, 0.045721, 0.093028, 0.23695, 0.66181, 1.9016", \
-                        "0.037131, 0.041709, 0.054399, 0.096253, 0.23738, 0.66225, 1.9013", \
-                        "0.054282, 0.059831, 0.070729, 0.10412, 0.23828, 0.66255, 1.9019");
+                    values ("0.024131, 0.030689, 0.049550, 0.10357, 0.26302, 0.73181, 2.0981", \
+                        "0.024121, 0.030760, 0.049593, 0.10354, 0.26320, 0.73193, 2.0979", \
+                        "0.024138, 0.030718, 0.049565, 0.10348, 0.26314, 0.73193, 2.0982", \
+                        "0.025142, 0.031503, 0.049925, 0.10358, 0.26331, 0.73202, 2.0980", \
+                        "0.029529, 0.035297, 0.052566, 0.10476, 0.26342, 0.73211, 2.0980", \
+                        "0.039802, 0.044704, 0.059180, 0.10712, 0.26422, 0.73245, 2.0980", \
+                        "0.055585, 0.060679, 0.072600, 0.11278, 0.26492, 0.73297, 2.0983");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033246, 0.037318, 0.046588, 0.066764, 0.11441, 0.24747, 0.65911", \
-                        "0.033254, 0.037313, 0.046585, 0.066713, 0.11441, 0.24746, 0.65911", \
-                        "0.033277, 0.037309, 0.046576, 0.066720, 0.11449, 0.24748, 0.65900", \
-                        "0.033268, 0.037325, 0.046641, 0.066764, 0.11442, 0.24748, 0.65897", \
-                        "0.033248, 0.037320, 0.046622, 0.066818, 0.11450, 0.24748, 0.65902", \
-                        "0.033478, 0.037559, 0.046804, 0.066871, 0.11451, 0.24749, 0.65911", \
-                        "0.033414, 0.037468, 0.046792, 0.067023, 0.11485, 0.24814, 0.65983");
+                    values ("0.037567, 0.041553, 0.051149, 0.073221, 0.12866, 0.28686, 0.77200", \
+                        "0.037568, 0.041546, 0.051113, 0.073228, 0.12858, 0.28689, 0.77235", \
+                        "0.037559, 0.041519, 0.051112, 0.073219, 0.12859, 0.28680, 0.77198", \
+                        "0.037544, 0.041508, 0.051132, 0.073213, 0.12865, 0.28695, 0.77188", \
+                        "0.037535, 0.041520, 0.051102, 0.073197, 0.12867, 0.28687, 0.77168", \
+                        "0.037760, 0.041754, 0.051260, 0.073230, 0.12864, 0.28685, 0.77190", \
+                        "0.037731, 0.041735, 0.051314, 0.073509, 0.12910, 0.28781, 0.77266");
                 }
             }
         }

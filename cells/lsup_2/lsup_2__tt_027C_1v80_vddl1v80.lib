@@ -54,7 +54,7 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v80") {
         area : 47.546;
         cell_leakage_power : 0.028326;
         leakage_power () {
-            value : 0.029504;
+            value : 0.029505;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047198;
-            rise_capacitance : 0.0047199;
-            fall_capacitance : 0.0047197;
+            capacitance : 0.0047634;
+            rise_capacitance : 0.0047634;
+            fall_capacitance : 0.0047634;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.23968;
+            max_capacitance : 0.21248;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.044014, 0.049266, 0.063484, 0.10133, 0.20522, 0.50423, 1.3734", \
-                        "0.049122, 0.054327, 0.068451, 0.10628, 0.21026, 0.50935, 1.3786", \
-                        "0.060887, 0.065982, 0.079925, 0.11765, 0.22189, 0.52109, 1.3905", \
-                        "0.081786, 0.087037, 0.10109, 0.13868, 0.24298, 0.54245, 1.4121", \
-                        "0.11332, 0.11919, 0.13392, 0.17187, 0.27625, 0.57588, 1.4456", \
-                        "0.16053, 0.16836, 0.18562, 0.22455, 0.32858, 0.62852, 1.4984", \
-                        "0.23712, 0.24799, 0.27101, 0.31334, 0.41662, 0.71588, 1.5862");
+                    values ("0.051834, 0.057836, 0.073637, 0.11453, 0.22695, 0.55122, 1.4943", \
+                        "0.056912, 0.062876, 0.078609, 0.11952, 0.23207, 0.55637, 1.4994", \
+                        "0.068563, 0.074394, 0.089993, 0.13093, 0.24369, 0.56812, 1.5112", \
+                        "0.089594, 0.095549, 0.11127, 0.15217, 0.26516, 0.58985, 1.5331", \
+                        "0.12214, 0.12849, 0.14466, 0.18592, 0.29917, 0.62420, 1.5676", \
+                        "0.17188, 0.17962, 0.19738, 0.23919, 0.35213, 0.67754, 1.6213", \
+                        "0.24934, 0.25954, 0.28156, 0.32542, 0.43765, 0.76272, 1.7069");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.26078, 0.26776, 0.28333, 0.31406, 0.37251, 0.49732, 0.82238", \
-                        "0.26182, 0.26873, 0.28427, 0.31497, 0.37343, 0.49823, 0.82336", \
-                        "0.27164, 0.27858, 0.29406, 0.32470, 0.38312, 0.50792, 0.83307", \
-                        "0.30114, 0.30804, 0.32352, 0.35416, 0.41253, 0.53735, 0.86247", \
-                        "0.35883, 0.36572, 0.38122, 0.41182, 0.47021, 0.59501, 0.92010", \
-                        "0.45353, 0.46047, 0.47608, 0.50691, 0.56567, 0.69068, 1.0158", \
-                        "0.61231, 0.61927, 0.63482, 0.66555, 0.72412, 0.84934, 1.1756");
+                    values ("0.27165, 0.27852, 0.29426, 0.32617, 0.38864, 0.52587, 0.88902", \
+                        "0.27257, 0.27942, 0.29515, 0.32704, 0.38951, 0.52677, 0.88989", \
+                        "0.28177, 0.28858, 0.30425, 0.33608, 0.39853, 0.53575, 0.89881", \
+                        "0.31042, 0.31724, 0.33289, 0.36469, 0.42711, 0.56433, 0.92752", \
+                        "0.36597, 0.37280, 0.38845, 0.42023, 0.48262, 0.61982, 0.98301", \
+                        "0.45746, 0.46430, 0.48010, 0.51212, 0.57492, 0.71230, 1.0756", \
+                        "0.61136, 0.61821, 0.63393, 0.66585, 0.72851, 0.86626, 1.2308");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.017958, 0.023947, 0.041518, 0.091293, 0.23653, 0.66194, 1.9017", \
-                        "0.017932, 0.024000, 0.041518, 0.091312, 0.23657, 0.66190, 1.9017", \
-                        "0.018078, 0.024078, 0.041500, 0.091196, 0.23663, 0.66178, 1.9016", \
-                        "0.019783, 0.025464, 0.042317, 0.091427, 0.23657, 0.66194, 1.9017", \
-                        "0.024173, 0.029377, 0.045030, 0.092746, 0.23688, 0.66186, 1.9014", \
-                        "0.034941, 0.039556, 0.052663, 0.095540, 0.23751, 0.66212, 1.9013", \
-                        "0.052552, 0.057970, 0.068826, 0.10283, 0.23825, 0.66274, 1.9021");
+                    values ("0.023409, 0.030019, 0.048971, 0.10317, 0.26307, 0.73201, 2.0979", \
+                        "0.023370, 0.030040, 0.048972, 0.10322, 0.26308, 0.73203, 2.0981", \
+                        "0.023455, 0.030078, 0.048949, 0.10311, 0.26296, 0.73185, 2.0978", \
+                        "0.024883, 0.031323, 0.049746, 0.10324, 0.26318, 0.73176, 2.0977", \
+                        "0.028605, 0.034515, 0.052100, 0.10460, 0.26336, 0.73181, 2.0982", \
+                        "0.038278, 0.043266, 0.058120, 0.10663, 0.26398, 0.73264, 2.0979", \
+                        "0.053649, 0.058801, 0.070752, 0.11183, 0.26446, 0.73328, 2.0988");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033275, 0.037301, 0.046627, 0.066747, 0.11440, 0.24747, 0.65902", \
-                        "0.033255, 0.037309, 0.046609, 0.066744, 0.11441, 0.24748, 0.65908", \
-                        "0.033259, 0.037281, 0.046602, 0.066797, 0.11442, 0.24748, 0.65911", \
-                        "0.033243, 0.037313, 0.046621, 0.066779, 0.11449, 0.24748, 0.65909", \
-                        "0.033240, 0.037302, 0.046578, 0.066773, 0.11444, 0.24748, 0.65905", \
-                        "0.033561, 0.037617, 0.047044, 0.067350, 0.11510, 0.24773, 0.65908", \
-                        "0.033451, 0.037489, 0.046820, 0.067080, 0.11487, 0.24829, 0.66043");
+                    values ("0.037571, 0.041527, 0.051158, 0.073206, 0.12866, 0.28688, 0.77184", \
+                        "0.037581, 0.041554, 0.051136, 0.073200, 0.12866, 0.28680, 0.77200", \
+                        "0.037566, 0.041550, 0.051098, 0.073190, 0.12867, 0.28694, 0.77185", \
+                        "0.037546, 0.041488, 0.051088, 0.073201, 0.12867, 0.28690, 0.77223", \
+                        "0.037518, 0.041443, 0.051079, 0.073199, 0.12866, 0.28694, 0.77244", \
+                        "0.037922, 0.041970, 0.051593, 0.073855, 0.12926, 0.28718, 0.77207", \
+                        "0.037822, 0.041807, 0.051408, 0.073646, 0.12916, 0.28809, 0.77339");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.030056, 0.031793, 0.036683, 0.050316, 0.088850, 0.20027, 0.52424", \
-                        "0.030003, 0.031724, 0.036572, 0.050189, 0.088768, 0.20021, 0.52419", \
-                        "0.029976, 0.031650, 0.036435, 0.050028, 0.088700, 0.20025, 0.52425", \
-                        "0.030863, 0.032493, 0.037197, 0.050722, 0.089433, 0.20109, 0.52518", \
-                        "0.033746, 0.035312, 0.039905, 0.053306, 0.091980, 0.20373, 0.52792", \
-                        "0.040727, 0.042200, 0.046642, 0.059870, 0.098415, 0.21015, 0.53449", \
-                        "0.056730, 0.058055, 0.062267, 0.075185, 0.11346, 0.22504, 0.54949");
+                    values ("0.027046, 0.028766, 0.033610, 0.047120, 0.085520, 0.19689, 0.52085", \
+                        "0.026976, 0.028681, 0.033501, 0.047018, 0.085451, 0.19684, 0.52080", \
+                        "0.027015, 0.028680, 0.033444, 0.046983, 0.085513, 0.19696, 0.52094", \
+                        "0.027881, 0.029508, 0.034197, 0.047700, 0.086325, 0.19787, 0.52190", \
+                        "0.030547, 0.032128, 0.036730, 0.050128, 0.088764, 0.20042, 0.52453", \
+                        "0.036993, 0.038495, 0.042980, 0.056232, 0.094773, 0.20646, 0.53071", \
+                        "0.051440, 0.052835, 0.057150, 0.070159, 0.10847, 0.22010, 0.54444");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.050830, 0.049298, 0.044938, 0.032262, -0.0053411, -0.11625, -0.44008", \
-                        "0.049615, 0.048078, 0.043709, 0.031024, -0.0065978, -0.11751, -0.44127", \
-                        "0.048575, 0.047038, 0.042662, 0.029956, -0.0076819, -0.11860, -0.44240", \
-                        "0.048033, 0.046492, 0.042113, 0.029404, -0.0082380, -0.11916, -0.44296", \
-                        "0.048407, 0.046868, 0.042491, 0.029777, -0.0078851, -0.11880, -0.44258", \
-                        "0.049728, 0.048186, 0.043797, 0.031073, -0.0065893, -0.11750, -0.44126", \
-                        "0.052854, 0.051318, 0.046934, 0.034208, -0.0034744, -0.11439, -0.43815");
+                    values ("0.047477, 0.045947, 0.041580, 0.028867, -0.0088148, -0.11979, -0.44362", \
+                        "0.046433, 0.044901, 0.040530, 0.027814, -0.0098783, -0.12085, -0.44467", \
+                        "0.045437, 0.043897, 0.039513, 0.026785, -0.010922, -0.12189, -0.44571", \
+                        "0.044898, 0.043365, 0.038984, 0.026246, -0.011474, -0.12245, -0.44625", \
+                        "0.045193, 0.043663, 0.039287, 0.026537, -0.011184, -0.12214, -0.44596", \
+                        "0.046324, 0.044785, 0.040396, 0.027643, -0.010091, -0.12105, -0.44483", \
+                        "0.049110, 0.047578, 0.043188, 0.030425, -0.0073082, -0.11827, -0.44205");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_027C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.044014, 0.049266, 0.063484, 0.10133, 0.20522, 0.50423, 1.3734", \
-                        "0.049122, 0.054327, 0.068451, 0.10628, 0.21026, 0.50935, 1.3786", \
-                        "0.060887, 0.065982, 0.079925, 0.11765, 0.22189, 0.52109, 1.3905", \
-                        "0.081786, 0.087037, 0.10109, 0.13868, 0.24298, 0.54245, 1.4121", \
-                        "0.11332, 0.11919, 0.13392, 0.17187, 0.27625, 0.57588, 1.4456", \
-                        "0.16053, 0.16836, 0.18562, 0.22455, 0.32858, 0.62852, 1.4984", \
-                        "0.23712, 0.24799, 0.27101, 0.31334, 0.41662, 0.71588, 1.5862");
+                    values ("0.051834, 0.057836, 0.073637, 0.11453, 0.22695, 0.55122, 1.4943", \
+                        "0.056912, 0.062876, 0.078609, 0.11952, 0.23207, 0.55637, 1.4994", \
+                        "0.068563, 0.074394, 0.089993, 0.13093, 0.24369, 0.56812, 1.5112", \
+                        "0.089594, 0.095549, 0.11127, 0.15217, 0.26516, 0.58985, 1.5331", \
+                        "0.12214, 0.12849, 0.14466, 0.18592, 0.29917, 0.62420, 1.5676", \
+                        "0.17188, 0.17962, 0.19738, 0.23919, 0.35213, 0.67754, 1.6213", \
+                        "0.24934, 0.25954, 0.28156, 0.32542, 0.43765, 0.76272, 1.7069");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.26078, 0.26776, 0.28333, 0.31406, 0.37251, 0.49732, 0.82238", \
-                        "0.26182, 0.26873, 0.28427, 0.31497, 0.37343, 0.49823, 0.82336", \
-                        "0.27164, 0.27858, 0.29406, 0.32470, 0.38312, 0.50792, 0.83307", \
-                        "0.30114, 0.30804, 0.32352, 0.35416, 0.41253, 0.53735, 0.86247", \
-                        "0.35883, 0.36572, 0.38122, 0.41182, 0.47021, 0.59501, 0.92010", \
-                        "0.45353, 0.46047, 0.47608, 0.50691, 0.56567, 0.69068, 1.0158", \
-                        "0.61231, 0.61927, 0.63482, 0.66555, 0.72412, 0.84934, 1.1756");
+                    values ("0.27165, 0.27852, 0.29426, 0.32617, 0.38864, 0.52587, 0.88902", \
+                        "0.27257, 0.27942, 0.29515, 0.32704, 0.38951, 0.52677, 0.88989", \
+                        "0.28177, 0.28858, 0.30425, 0.33608, 0.39853, 0.53575, 0.89881", \
+                        "0.31042, 0.31724, 0.33289, 0.36469, 0.42711, 0.56433, 0.92752", \
+                        "0.36597, 0.37280, 0.38845, 0.42023, 0.48262, 0.61982, 0.98301", \
+                        "0.45746, 0.46430, 0.48010, 0.51212, 0.57492, 0.71230, 1.0756", \
+                        "0.61136, 0.61821, 0.63393, 0.66585, 0.72851, 0.86626, 1.2308");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.017958, 0.023947, 0.041518, 0.091293, 0.23653, 0.66194, 1.9017", \
-                        "0.017932, 0.024000, 0.041518, 0.091312, 0.23657, 0.66190, 1.9017", \
-                        "0.018078, 0.024078, 0.041500, 0.091196, 0.23663, 0.66178, 1.9016", \
-                        "0.019783, 0.025464, 0.042317, 0.091427, 0.23657, 0.66194, 1.9017", \
-                        "0.024173, 0.029377, 0.045030, 0.092746, 0.23688, 0.66186, 1.9014", \
-                        "0.034941, 0.039556, 0.052663, 0.095540, 0.23751, 0.66212, 1.9013", \
-                        "0.052552, 0.057970, 0.068826, 0.10283, 0.23825, 0.66274, 1.9021");
+                    values ("0.023409, 0.030019, 0.048971, 0.10317, 0.26307, 0.73201, 2.0979", \
+                        "0.023370, 0.030040, 0.048972, 0.10322, 0.26308, 0.73203, 2.0981", \
+                        "0.023455, 0.030078, 0.048949, 0.10311, 0.26296, 0.73185, 2.0978", \
+                        "0.024883, 0.031323, 0.049746, 0.10324, 0.26318, 0.73176, 2.0977", \
+                        "0.028605, 0.034515, 0.052100, 0.10460, 0.26336, 0.73181, 2.0982", \
+                        "0.038278, 0.043266, 0.058120, 0.10663, 0.26398, 0.73264, 2.0979", \
+                        "0.053649, 0.058801, 0.070752, 0.11183, 0.26446, 0.73328, 2.0988");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033275, 0.037301, 0.046627, 0.066747, 0.11440, 0.24747, 0.65902", \
-                        "0.033255, 0.037309, 0.046609, 0.066744, 0.11441, 0.24748, 0.65908", \
-                        "0.033259, 0.037281, 0.046602, 0.066797, 0.11442, 0.24748, 0.65911", \
-                        "0.033243, 0.037313, 0.046621, 0.066779, 0.11449, 0.24748, 0.65909", \
-                        "0.033240, 0.037302, 0.046578, 0.066773, 0.11444, 0.24748, 0.65905", \
-                        "0.033561, 0.037617, 0.047044, 0.067350, 0.11510, 0.24773, 0.65908", \
-                        "0.033451, 0.037489, 0.046820, 0.067080, 0.11487, 0.24829, 0.66043");
+                    values ("0.037571, 0.041527, 0.051158, 0.073206, 0.12866, 0.28688, 0.77184", \
+                        "0.037581, 0.041554, 0.051136, 0.073200, 0.12866, 0.28680, 0.77200", \
+                        "0.037566, 0.041550, 0.051098, 0.073190, 0.12867, 0.28694, 0.77185", \
+                        "0.037546, 0.041488, 0.051088, 0.073201, 0.12867, 0.28690, 0.77223", \
+                        "0.037518, 0.041443, 0.051079, 0.073199, 0.12866, 0.28694, 0.77244", \
+                        "0.037922, 0.041970, 0.051593, 0.073855, 0.12926, 0.28718, 0.77207", \
+                        "0.037822, 0.041807, 0.051408, 0.073646, 0.12916, 0.28809, 0.77339");
                 }
             }
         }

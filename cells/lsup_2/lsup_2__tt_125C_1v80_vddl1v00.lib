@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045698;
-            rise_capacitance : 0.0045717;
-            fall_capacitance : 0.0045679;
+            capacitance : 0.0046114;
+            rise_capacitance : 0.0046114;
+            fall_capacitance : 0.0046114;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.26008;
+            max_capacitance : 0.22921;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.20882, 0.22066, 0.24830, 0.30073, 0.39790, 0.66719, 1.4531", \
-                        "0.21607, 0.22792, 0.25559, 0.30797, 0.40517, 0.67448, 1.4603", \
-                        "0.23346, 0.24522, 0.27296, 0.32527, 0.42251, 0.69179, 1.4777", \
-                        "0.27551, 0.28741, 0.31515, 0.36738, 0.46448, 0.73379, 1.5198", \
-                        "0.37935, 0.39106, 0.41861, 0.47057, 0.56754, 0.83682, 1.6228", \
-                        "0.63943, 0.65113, 0.67830, 0.72967, 0.82617, 1.0951, 1.8810", \
-                        "1.2642, 1.2752, 1.3011, 1.3501, 1.4451, 1.7127, 2.4979");
+                    values ("0.21897, 0.23003, 0.25623, 0.30670, 0.41038, 0.70322, 1.5560", \
+                        "0.22650, 0.23761, 0.26383, 0.31430, 0.41793, 0.71067, 1.5635", \
+                        "0.24424, 0.25531, 0.28151, 0.33192, 0.43556, 0.72840, 1.5812", \
+                        "0.28631, 0.29725, 0.32351, 0.37388, 0.47747, 0.77028, 1.6232", \
+                        "0.38823, 0.39917, 0.42528, 0.47538, 0.57888, 0.87161, 1.7245", \
+                        "0.64153, 0.65231, 0.67810, 0.72768, 0.83081, 1.1234, 1.9765", \
+                        "1.2526, 1.2630, 1.2877, 1.3355, 1.4371, 1.7281, 2.5806");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.66217, 0.66882, 0.68437, 0.71671, 0.78077, 0.92073, 1.2916", \
-                        "0.66710, 0.67378, 0.68930, 0.72165, 0.78577, 0.92575, 1.2966", \
-                        "0.67995, 0.68663, 0.70215, 0.73450, 0.79861, 0.93865, 1.3096", \
-                        "0.71397, 0.72061, 0.73610, 0.76844, 0.83250, 0.97252, 1.3435", \
-                        "0.80093, 0.80756, 0.82306, 0.85535, 0.91932, 1.0592, 1.4300", \
-                        "1.0113, 1.0179, 1.0334, 1.0657, 1.1298, 1.2700, 1.6406", \
-                        "1.4923, 1.4990, 1.5145, 1.5470, 1.6114, 1.7515, 2.1221");
+                    values ("0.63147, 0.63805, 0.65379, 0.68731, 0.75531, 0.90768, 1.3156", \
+                        "0.63640, 0.64307, 0.65881, 0.69235, 0.76034, 0.91269, 1.3208", \
+                        "0.64956, 0.65618, 0.67187, 0.70543, 0.77347, 0.92585, 1.3340", \
+                        "0.68388, 0.69048, 0.70615, 0.73970, 0.80764, 0.96003, 1.3683", \
+                        "0.77079, 0.77738, 0.79304, 0.82652, 0.89445, 1.0466, 1.4547", \
+                        "0.98020, 0.98678, 1.0025, 1.0360, 1.1041, 1.2564, 1.6644", \
+                        "1.4529, 1.4596, 1.4753, 1.5088, 1.5771, 1.7294, 2.1372");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.064835, 0.073065, 0.091223, 0.12144, 0.22717, 0.61179, 1.7539", \
-                        "0.064710, 0.073099, 0.091225, 0.12144, 0.22720, 0.61180, 1.7540", \
-                        "0.064722, 0.072973, 0.091228, 0.12134, 0.22718, 0.61170, 1.7538", \
-                        "0.064808, 0.073057, 0.091118, 0.12123, 0.22709, 0.61163, 1.7540", \
-                        "0.064118, 0.072362, 0.090461, 0.12090, 0.22711, 0.61199, 1.7540", \
-                        "0.063189, 0.071356, 0.089370, 0.12008, 0.22703, 0.61204, 1.7540", \
-                        "0.062362, 0.070125, 0.086888, 0.11805, 0.22677, 0.61193, 1.7537");
+                    values ("0.065411, 0.073194, 0.090581, 0.12463, 0.25007, 0.68019, 1.9470", \
+                        "0.065600, 0.073241, 0.090373, 0.12461, 0.25006, 0.68047, 1.9468", \
+                        "0.065519, 0.073135, 0.090471, 0.12457, 0.25014, 0.68044, 1.9470", \
+                        "0.065614, 0.073090, 0.090300, 0.12454, 0.25016, 0.68034, 1.9471", \
+                        "0.065118, 0.072573, 0.089726, 0.12415, 0.25009, 0.68051, 1.9470", \
+                        "0.063599, 0.071209, 0.088634, 0.12352, 0.25033, 0.68060, 1.9471", \
+                        "0.064980, 0.072355, 0.088140, 0.12268, 0.25028, 0.68071, 1.9473");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.034160, 0.038483, 0.048880, 0.072364, 0.12767, 0.28356, 0.76603", \
-                        "0.034185, 0.038488, 0.048921, 0.072354, 0.12769, 0.28347, 0.76607", \
-                        "0.034169, 0.038508, 0.048923, 0.072358, 0.12774, 0.28341, 0.76618", \
-                        "0.034165, 0.038472, 0.048898, 0.072353, 0.12769, 0.28348, 0.76619", \
-                        "0.034168, 0.038522, 0.048914, 0.072361, 0.12768, 0.28347, 0.76618", \
-                        "0.034193, 0.038536, 0.048899, 0.072353, 0.12769, 0.28349, 0.76607", \
-                        "0.034197, 0.038512, 0.048905, 0.072371, 0.12771, 0.28348, 0.76603");
+                    values ("0.038072, 0.042478, 0.053320, 0.078997, 0.14265, 0.32509, 0.88487", \
+                        "0.038060, 0.042446, 0.053335, 0.079024, 0.14280, 0.32509, 0.88495", \
+                        "0.038069, 0.042410, 0.053315, 0.078983, 0.14265, 0.32510, 0.88478", \
+                        "0.038070, 0.042395, 0.053324, 0.079016, 0.14277, 0.32512, 0.88464", \
+                        "0.038071, 0.042407, 0.053329, 0.079031, 0.14278, 0.32513, 0.88437", \
+                        "0.038072, 0.042449, 0.053280, 0.079031, 0.14265, 0.32508, 0.88467", \
+                        "0.038068, 0.042391, 0.053314, 0.079023, 0.14272, 0.32517, 0.88452");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.050313, 0.051317, 0.054942, 0.067234, 0.10506, 0.21643, 0.54054", \
-                        "0.050253, 0.051250, 0.054878, 0.067172, 0.10500, 0.21637, 0.54048", \
-                        "0.050206, 0.051213, 0.054849, 0.067121, 0.10496, 0.21632, 0.54045", \
-                        "0.050518, 0.051534, 0.055164, 0.067440, 0.10525, 0.21661, 0.54074", \
-                        "0.052209, 0.053233, 0.056870, 0.069160, 0.10693, 0.21827, 0.54243", \
-                        "0.060084, 0.061112, 0.064768, 0.077025, 0.11463, 0.22578, 0.54999", \
-                        "0.083170, 0.084227, 0.087887, 0.099969, 0.13710, 0.24756, 0.57148");
+                    values ("0.045198, 0.046318, 0.050123, 0.062585, 0.10052, 0.21190, 0.53595", \
+                        "0.045117, 0.046239, 0.050053, 0.062520, 0.10045, 0.21184, 0.53589", \
+                        "0.045098, 0.046217, 0.050021, 0.062489, 0.10042, 0.21181, 0.53585", \
+                        "0.045378, 0.046490, 0.050322, 0.062780, 0.10069, 0.21208, 0.53615", \
+                        "0.046839, 0.047962, 0.051788, 0.064249, 0.10216, 0.21351, 0.53762", \
+                        "0.053446, 0.054584, 0.058425, 0.070853, 0.10862, 0.21988, 0.54404", \
+                        "0.074059, 0.075185, 0.078970, 0.091158, 0.12838, 0.23898, 0.56293");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.059909, 0.058160, 0.053389, 0.040232, 0.0023105, -0.10863, -0.43241", \
-                        "0.059653, 0.057892, 0.053131, 0.039957, 0.0020454, -0.10889, -0.43270", \
-                        "0.059171, 0.057408, 0.052633, 0.039469, 0.0015763, -0.10937, -0.43317", \
-                        "0.058499, 0.056736, 0.051962, 0.038800, 0.00089387, -0.11006, -0.43385", \
-                        "0.057804, 0.056041, 0.051267, 0.038090, 0.00017997, -0.11078, -0.43455", \
-                        "0.057227, 0.055470, 0.050692, 0.037513, -0.00041728, -0.11130, -0.43507", \
-                        "0.060082, 0.058332, 0.053550, 0.040370, 0.0025112, -0.10840, -0.43214");
+                    values ("0.053565, 0.051852, 0.047129, 0.033995, -0.0039442, -0.11494, -0.43879", \
+                        "0.053316, 0.051602, 0.046885, 0.033754, -0.0041874, -0.11519, -0.43902", \
+                        "0.052893, 0.051184, 0.046461, 0.033332, -0.0046096, -0.11561, -0.43944", \
+                        "0.052322, 0.050598, 0.045873, 0.032737, -0.0052236, -0.11621, -0.44003", \
+                        "0.051705, 0.049978, 0.045253, 0.032107, -0.0058620, -0.11685, -0.44067", \
+                        "0.051207, 0.049480, 0.044754, 0.031598, -0.0063435, -0.11732, -0.44113", \
+                        "0.054178, 0.052468, 0.047733, 0.034599, -0.0033062, -0.11428, -0.43807");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.20882, 0.22066, 0.24830, 0.30073, 0.39790, 0.66719, 1.4531", \
-                        "0.21607, 0.22792, 0.25559, 0.30797, 0.40517, 0.67448, 1.4603", \
-                        "0.23346, 0.24522, 0.27296, 0.32527, 0.42251, 0.69179, 1.4777", \
-                        "0.27551, 0.28741, 0.31515, 0.36738, 0.46448, 0.73379, 1.5198", \
-                        "0.37935, 0.39106, 0.41861, 0.47057, 0.56754, 0.83682, 1.6228", \
-                        "0.63943, 0.65113, 0.67830, 0.72967, 0.82617, 1.0951, 1.8810", \
-                        "1.2642, 1.2752, 1.3011, 1.3501, 1.4451, 1.7127, 2.4979");
+                    values ("0.21897, 0.23003, 0.25623, 0.30670, 0.41038, 0.70322, 1.5560", \
+                        "0.22650, 0.23761, 0.26383, 0.31430, 0.41793, 0.71067, 1.5635", \
+                        "0.24424, 0.25531, 0.28151, 0.33192, 0.43556, 0.72840, 1.5812", \
+                        "0.28631, 0.29725, 0.32351, 0.37388, 0.47747, 0.77028, 1.6232", \
+                        "0.38823, 0.39917, 0.42528, 0.47538, 0.57888, 0.87161, 1.7245", \
+                        "0.64153, 0.65231, 0.67810, 0.72768, 0.83081, 1.1234, 1.9765", \
+                        "1.2526, 1.2630, 1.2877, 1.3355, 1.4371, 1.7281, 2.5806");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.66217, 0.66882, 0.68437, 0.71671, 0.78077, 0.92073, 1.2916", \
-                        "0.66710, 0.67378, 0.68930, 0.72165, 0.78577, 0.92575, 1.2966", \
-                        "0.67995, 0.68663, 0.70215, 0.73450, 0.79861, 0.93865, 1.3096", \
-                        "0.71397, 0.72061, 0.73610, 0.76844, 0.83250, 0.97252, 1.3435", \
-                        "0.80093, 0.80756, 0.82306, 0.85535, 0.91932, 1.0592, 1.4300", \
-                        "1.0113, 1.0179, 1.0334, 1.0657, 1.1298, 1.2700, 1.6406", \
-                        "1.4923, 1.4990, 1.5145, 1.5470, 1.6114, 1.7515, 2.1221");
+                    values ("0.63147, 0.63805, 0.65379, 0.68731, 0.75531, 0.90768, 1.3156", \
+                        "0.63640, 0.64307, 0.65881, 0.69235, 0.76034, 0.91269, 1.3208", \
+                        "0.64956, 0.65618, 0.67187, 0.70543, 0.77347, 0.92585, 1.3340", \
+                        "0.68388, 0.69048, 0.70615, 0.73970, 0.80764, 0.96003, 1.3683", \
+                        "0.77079, 0.77738, 0.79304, 0.82652, 0.89445, 1.0466, 1.4547", \
+                        "0.98020, 0.98678, 1.0025, 1.0360, 1.1041, 1.2564, 1.6644", \
+                        "1.4529, 1.4596, 1.4753, 1.5088, 1.5771, 1.7294, 2.1372");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.064835, 0.073065, 0.091223, 0.12144, 0.22717, 0.61179, 1.7539", \
-                        "0.064710, 0.073099, 0.091225, 0.12144, 0.22720, 0.61180, 1.7540", \
-                        "0.064722, 0.072973, 0.091228, 0.12134, 0.22718, 0.61170, 1.7538", \
-                        "0.064808, 0.073057, 0.091118, 0.12123, 0.22709, 0.61163, 1.7540", \
-                        "0.064118, 0.072362, 0.090461, 0.12090, 0.22711, 0.61199, 1.7540", \
-                        "0.063189, 0.071356, 0.089370, 0.12008, 0.22703, 0.61204, 1.7540", \
-                        "0.062362, 0.070125, 0.086888, 0.11805, 0.22677, 0.61193, 1.7537");
+                    values ("0.065411, 0.073194, 0.090581, 0.12463, 0.25007, 0.68019, 1.9470", \
+                        "0.065600, 0.073241, 0.090373, 0.12461, 0.25006, 0.68047, 1.9468", \
+                        "0.065519, 0.073135, 0.090471, 0.12457, 0.25014, 0.68044, 1.9470", \
+                        "0.065614, 0.073090, 0.090300, 0.12454, 0.25016, 0.68034, 1.9471", \
+                        "0.065118, 0.072573, 0.089726, 0.12415, 0.25009, 0.68051, 1.9470", \
+                        "0.063599, 0.071209, 0.088634, 0.12352, 0.25033, 0.68060, 1.9471", \
+                        "0.064980, 0.072355, 0.088140, 0.12268, 0.25028, 0.68071, 1.9473");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.034160, 0.038483, 0.048880, 0.072364, 0.12767, 0.28356, 0.76603", \
-                        "0.034185, 0.038488, 0.048921, 0.072354, 0.12769, 0.28347, 0.76607", \
-                        "0.034169, 0.038508, 0.048923, 0.072358, 0.12774, 0.28341, 0.76618", \
-                        "0.034165, 0.038472, 0.048898, 0.072353, 0.12769, 0.28348, 0.76619", \
-                        "0.034168, 0.038522, 0.048914, 0.072361, 0.12768, 0.28347, 0.76618", \
-                        "0.034193, 0.038536, 0.048899, 0.072353, 0.12769, 0.28349, 0.76607", \
-                        "0.034197, 0.038512, 0.048905, 0.072371, 0.12771, 0.28348, 0.76603");
+                    values ("0.038072, 0.042478, 0.053320, 0.078997, 0.14265, 0.32509, 0.88487", \
+                        "0.038060, 0.042446, 0.053335, 0.079024, 0.14280, 0.32509, 0.88495", \
+                        "0.038069, 0.042410, 0.053315, 0.078983, 0.14265, 0.32510, 0.88478", \
+                        "0.038070, 0.042395, 0.053324, 0.079016, 0.14277, 0.32512, 0.88464", \
+                        "0.038071, 0.042407, 0.053329, 0.079031, 0.14278, 0.32513, 0.88437", \
+                        "0.038072, 0.042449, 0.053280, 0.079031, 0.14265, 0.32508, 0.88467", \
+                        "0.038068, 0.042391, 0.053314, 0.079023, 0.14272, 0.32517, 0.88452");
                 }
             }
         }

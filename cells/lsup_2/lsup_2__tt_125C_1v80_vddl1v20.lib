@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046505;
-            rise_capacitance : 0.0046499;
-            fall_capacitance : 0.0046512;
+            capacitance : 0.0046926;
+            rise_capacitance : 0.0046924;
+            fall_capacitance : 0.0046928;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.26016;
+            max_capacitance : 0.22927;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.090700, 0.097635, 0.11403, 0.15177, 0.24725, 0.51812, 1.3044", \
-                        "0.097299, 0.10423, 0.12062, 0.15836, 0.25385, 0.52470, 1.3110", \
-                        "0.11303, 0.11997, 0.13635, 0.17403, 0.26949, 0.54040, 1.3267", \
-                        "0.15139, 0.15831, 0.17460, 0.21206, 0.30741, 0.57838, 1.3648", \
-                        "0.24509, 0.25211, 0.26830, 0.30526, 0.40011, 0.67109, 1.4578", \
-                        "0.44595, 0.45501, 0.47514, 0.51441, 0.60819, 0.87832, 1.6649", \
-                        "0.86959, 0.88040, 0.90484, 0.95000, 1.0435, 1.3117, 2.0974");
+                    values ("0.099069, 0.10617, 0.12336, 0.16353, 0.26652, 0.56022, 1.4132", \
+                        "0.10577, 0.11291, 0.13009, 0.17026, 0.27322, 0.56695, 1.4200", \
+                        "0.12156, 0.12870, 0.14587, 0.18602, 0.28900, 0.58269, 1.4358", \
+                        "0.15963, 0.16673, 0.18379, 0.22373, 0.32668, 0.62052, 1.4737", \
+                        "0.25271, 0.25970, 0.27646, 0.31588, 0.41846, 0.71242, 1.5658", \
+                        "0.45220, 0.46085, 0.48045, 0.52111, 0.62273, 0.91610, 1.7695", \
+                        "0.86383, 0.87411, 0.89766, 0.94312, 1.0441, 1.3359, 2.1886");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.37570, 0.38229, 0.39785, 0.43024, 0.49441, 0.63446, 1.0052", \
-                        "0.37982, 0.38648, 0.40201, 0.43441, 0.49858, 0.63858, 1.0094", \
-                        "0.39189, 0.39853, 0.41407, 0.44643, 0.51061, 0.65061, 1.0214", \
-                        "0.42491, 0.43154, 0.44702, 0.47936, 0.54350, 0.68357, 1.0543", \
-                        "0.50758, 0.51424, 0.52973, 0.56205, 0.62615, 0.76614, 1.1369", \
-                        "0.68889, 0.69553, 0.71104, 0.74336, 0.80746, 0.94737, 1.3182", \
-                        "1.0005, 1.0071, 1.0226, 1.0550, 1.1193, 1.2595, 1.6301");
+                    values ("0.37504, 0.38162, 0.39735, 0.43096, 0.49912, 0.65141, 1.0594", \
+                        "0.37917, 0.38580, 0.40153, 0.43514, 0.50334, 0.65564, 1.0637", \
+                        "0.39121, 0.39782, 0.41354, 0.44715, 0.51534, 0.66762, 1.0757", \
+                        "0.42393, 0.43055, 0.44624, 0.47980, 0.54795, 0.70026, 1.1083", \
+                        "0.50590, 0.51246, 0.52817, 0.56169, 0.62983, 0.78206, 1.1902", \
+                        "0.68171, 0.68826, 0.70400, 0.73751, 0.80563, 0.95780, 1.3658", \
+                        "0.97880, 0.98539, 1.0011, 1.0347, 1.1030, 1.2556, 1.6635");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.029716, 0.035313, 0.049865, 0.091209, 0.22056, 0.61114, 1.7534", \
-                        "0.029740, 0.035307, 0.049906, 0.091238, 0.22036, 0.61098, 1.7533", \
-                        "0.029735, 0.035329, 0.049862, 0.091267, 0.22038, 0.61116, 1.7535", \
-                        "0.029725, 0.035271, 0.049871, 0.091202, 0.22054, 0.61116, 1.7534", \
-                        "0.032141, 0.037302, 0.051122, 0.091600, 0.22053, 0.61121, 1.7535", \
-                        "0.044365, 0.050687, 0.063821, 0.097710, 0.22114, 0.61132, 1.7536", \
-                        "0.058657, 0.066018, 0.081196, 0.11037, 0.22374, 0.61162, 1.7533");
+                    values ("0.034211, 0.040065, 0.055980, 0.10181, 0.24601, 0.67959, 1.9463", \
+                        "0.034301, 0.040067, 0.055922, 0.10187, 0.24579, 0.67968, 1.9464", \
+                        "0.034323, 0.040124, 0.055999, 0.10189, 0.24598, 0.67981, 1.9465", \
+                        "0.034298, 0.040013, 0.055946, 0.10187, 0.24616, 0.67990, 1.9467", \
+                        "0.035522, 0.041026, 0.056524, 0.10206, 0.24622, 0.67991, 1.9466", \
+                        "0.047085, 0.052847, 0.066911, 0.10666, 0.24649, 0.67993, 1.9467", \
+                        "0.061692, 0.068071, 0.083308, 0.11771, 0.24857, 0.68045, 1.9468");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033787, 0.038150, 0.048521, 0.071988, 0.12741, 0.28346, 0.76613", \
-                        "0.033785, 0.038121, 0.048506, 0.071987, 0.12741, 0.28341, 0.76622", \
-                        "0.033797, 0.038114, 0.048529, 0.071994, 0.12743, 0.28342, 0.76622", \
-                        "0.033809, 0.038129, 0.048513, 0.071995, 0.12749, 0.28340, 0.76624", \
-                        "0.033814, 0.038093, 0.048548, 0.072016, 0.12744, 0.28339, 0.76624", \
-                        "0.033798, 0.038127, 0.048516, 0.072028, 0.12749, 0.28346, 0.76606", \
-                        "0.033914, 0.038228, 0.048677, 0.072209, 0.12778, 0.28380, 0.76622");
+                    values ("0.037898, 0.042234, 0.053173, 0.078846, 0.14257, 0.32512, 0.88493", \
+                        "0.037886, 0.042250, 0.053154, 0.078836, 0.14255, 0.32510, 0.88494", \
+                        "0.037893, 0.042226, 0.053146, 0.078823, 0.14257, 0.32512, 0.88495", \
+                        "0.037885, 0.042262, 0.053116, 0.078807, 0.14257, 0.32510, 0.88470", \
+                        "0.037882, 0.042233, 0.053139, 0.078855, 0.14257, 0.32511, 0.88454", \
+                        "0.037868, 0.042233, 0.053107, 0.078864, 0.14256, 0.32510, 0.88447", \
+                        "0.038000, 0.042330, 0.053280, 0.079053, 0.14288, 0.32556, 0.88476");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.036001, 0.037480, 0.041986, 0.055372, 0.094090, 0.20571, 0.52980", \
-                        "0.035954, 0.037430, 0.041924, 0.055322, 0.094039, 0.20566, 0.52968", \
-                        "0.036017, 0.037492, 0.041980, 0.055362, 0.094070, 0.20570, 0.52980", \
-                        "0.036701, 0.038178, 0.042638, 0.055953, 0.094612, 0.20629, 0.53044", \
-                        "0.040711, 0.042133, 0.046464, 0.059552, 0.098026, 0.20972, 0.53398", \
-                        "0.052059, 0.053330, 0.057391, 0.070062, 0.10807, 0.21949, 0.54379", \
-                        "0.075148, 0.076257, 0.080003, 0.092210, 0.12951, 0.24018, 0.56423");
+                    values ("0.032622, 0.034115, 0.038647, 0.052055, 0.090667, 0.20220, 0.52624", \
+                        "0.032566, 0.034067, 0.038592, 0.052001, 0.090618, 0.20216, 0.52619", \
+                        "0.032625, 0.034123, 0.038640, 0.052036, 0.090656, 0.20221, 0.52625", \
+                        "0.033276, 0.034765, 0.039256, 0.052587, 0.091191, 0.20280, 0.52687", \
+                        "0.036861, 0.038304, 0.042683, 0.055812, 0.094293, 0.20594, 0.53011", \
+                        "0.046919, 0.048242, 0.052377, 0.065128, 0.10319, 0.21466, 0.53889", \
+                        "0.067135, 0.068304, 0.072149, 0.084447, 0.12185, 0.23265, 0.55671");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.049002, 0.047263, 0.042522, 0.029446, -0.0083698, -0.11933, -0.44315", \
-                        "0.048576, 0.046851, 0.042110, 0.029025, -0.0088115, -0.11976, -0.44356", \
-                        "0.047957, 0.046241, 0.041497, 0.028409, -0.0094156, -0.12039, -0.44419", \
-                        "0.047363, 0.045611, 0.040860, 0.027766, -0.010075, -0.12102, -0.44483", \
-                        "0.046892, 0.045150, 0.040401, 0.027299, -0.010550, -0.12151, -0.44532", \
-                        "0.048289, 0.046529, 0.041801, 0.028705, -0.0091464, -0.12010, -0.44392", \
-                        "0.052063, 0.050314, 0.045553, 0.032439, -0.0054253, -0.11637, -0.44015");
+                    values ("0.044937, 0.043225, 0.038523, 0.025444, -0.012440, -0.12346, -0.44732", \
+                        "0.044560, 0.042858, 0.038158, 0.025078, -0.012805, -0.12382, -0.44768", \
+                        "0.044032, 0.042322, 0.037625, 0.024540, -0.013348, -0.12437, -0.44822", \
+                        "0.043463, 0.041745, 0.037043, 0.023952, -0.013946, -0.12497, -0.44882", \
+                        "0.043051, 0.041330, 0.036623, 0.023529, -0.014372, -0.12540, -0.44923", \
+                        "0.044360, 0.042642, 0.037940, 0.024845, -0.013061, -0.12408, -0.44792", \
+                        "0.047579, 0.045848, 0.041145, 0.028026, -0.0098894, -0.12091, -0.44472");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.090700, 0.097635, 0.11403, 0.15177, 0.24725, 0.51812, 1.3044", \
-                        "0.097299, 0.10423, 0.12062, 0.15836, 0.25385, 0.52470, 1.3110", \
-                        "0.11303, 0.11997, 0.13635, 0.17403, 0.26949, 0.54040, 1.3267", \
-                        "0.15139, 0.15831, 0.17460, 0.21206, 0.30741, 0.57838, 1.3648", \
-                        "0.24509, 0.25211, 0.26830, 0.30526, 0.40011, 0.67109, 1.4578", \
-                        "0.44595, 0.45501, 0.47514, 0.51441, 0.60819, 0.87832, 1.6649", \
-                        "0.86959, 0.88040, 0.90484, 0.95000, 1.0435, 1.3117, 2.0974");
+                    values ("0.099069, 0.10617, 0.12336, 0.16353, 0.26652, 0.56022, 1.4132", \
+                        "0.10577, 0.11291, 0.13009, 0.17026, 0.27322, 0.56695, 1.4200", \
+                        "0.12156, 0.12870, 0.14587, 0.18602, 0.28900, 0.58269, 1.4358", \
+                        "0.15963, 0.16673, 0.18379, 0.22373, 0.32668, 0.62052, 1.4737", \
+                        "0.25271, 0.25970, 0.27646, 0.31588, 0.41846, 0.71242, 1.5658", \
+                        "0.45220, 0.46085, 0.48045, 0.52111, 0.62273, 0.91610, 1.7695", \
+                        "0.86383, 0.87411, 0.89766, 0.94312, 1.0441, 1.3359, 2.1886");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.37570, 0.38229, 0.39785, 0.43024, 0.49441, 0.63446, 1.0052", \
-                        "0.37982, 0.38648, 0.40201, 0.43441, 0.49858, 0.63858, 1.0094", \
-                        "0.39189, 0.39853, 0.41407, 0.44643, 0.51061, 0.65061, 1.0214", \
-                        "0.42491, 0.43154, 0.44702, 0.47936, 0.54350, 0.68357, 1.0543", \
-                        "0.50758, 0.51424, 0.52973, 0.56205, 0.62615, 0.76614, 1.1369", \
-                        "0.68889, 0.69553, 0.71104, 0.74336, 0.80746, 0.94737, 1.3182", \
-                        "1.0005, 1.0071, 1.0226, 1.0550, 1.1193, 1.2595, 1.6301");
+                    values ("0.37504, 0.38162, 0.39735, 0.43096, 0.49912, 0.65141, 1.0594", \
+                        "0.37917, 0.38580, 0.40153, 0.43514, 0.50334, 0.65564, 1.0637", \
+                        "0.39121, 0.39782, 0.41354, 0.44715, 0.51534, 0.66762, 1.0757", \
+                        "0.42393, 0.43055, 0.44624, 0.47980, 0.54795, 0.70026, 1.1083", \
+                        "0.50590, 0.51246, 0.52817, 0.56169, 0.62983, 0.78206, 1.1902", \
+                        "0.68171, 0.68826, 0.70400, 0.73751, 0.80563, 0.95780, 1.3658", \
+                        "0.97880, 0.98539, 1.0011, 1.0347, 1.1030, 1.2556, 1.6635");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.029716, 0.035313, 0.049865, 0.091209, 0.22056, 0.61114, 1.7534", \
-                        "0.029740, 0.035307, 0.049906, 0.091238, 0.22036, 0.61098, 1.7533", \
-                        "0.029735, 0.035329, 0.049862, 0.091267, 0.22038, 0.61116, 1.7535", \
-                        "0.029725, 0.035271, 0.049871, 0.091202, 0.22054, 0.61116, 1.7534", \
-                        "0.032141, 0.037302, 0.051122, 0.091600, 0.22053, 0.61121, 1.7535", \
-                        "0.044365, 0.050687, 0.063821, 0.097710, 0.22114, 0.61132, 1.7536", \
-                        "0.058657, 0.066018, 0.081196, 0.11037, 0.22374, 0.61162, 1.7533");
+                    values ("0.034211, 0.040065, 0.055980, 0.10181, 0.24601, 0.67959, 1.9463", \
+                        "0.034301, 0.040067, 0.055922, 0.10187, 0.24579, 0.67968, 1.9464", \
+                        "0.034323, 0.040124, 0.055999, 0.10189, 0.24598, 0.67981, 1.9465", \
+                        "0.034298, 0.040013, 0.055946, 0.10187, 0.24616, 0.67990, 1.9467", \
+                        "0.035522, 0.041026, 0.056524, 0.10206, 0.24622, 0.67991, 1.9466", \
+                        "0.047085, 0.052847, 0.066911, 0.10666, 0.24649, 0.67993, 1.9467", \
+                        "0.061692, 0.068071, 0.083308, 0.11771, 0.24857, 0.68045, 1.9468");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033787, 0.038150, 0.048521, 0.071988, 0.12741, 0.28346, 0.76613", \
-                        "0.033785, 0.038121, 0.048506, 0.071987, 0.12741, 0.28341, 0.76622", \
-                        "0.033797, 0.038114, 0.048529, 0.071994, 0.12743, 0.28342, 0.76622", \
-                        "0.033809, 0.038129, 0.048513, 0.071995, 0.12749, 0.28340, 0.76624", \
-                        "0.033814, 0.038093, 0.048548, 0.072016, 0.12744, 0.28339, 0.76624", \
-                        "0.033798, 0.038127, 0.048516, 0.072028, 0.12749, 0.28346, 0.76606", \
-                        "0.033914, 0.038228, 0.048677, 0.072209, 0.12778, 0.28380, 0.76622");
+                    values ("0.037898, 0.042234, 0.053173, 0.078846, 0.14257, 0.32512, 0.88493", \
+                        "0.037886, 0.042250, 0.053154, 0.078836, 0.14255, 0.32510, 0.88494", \
+                        "0.037893, 0.042226, 0.053146, 0.078823, 0.14257, 0.32512, 0.88495", \
+                        "0.037885, 0.042262, 0.053116, 0.078807, 0.14257, 0.32510, 0.88470", \
+                        "0.037882, 0.042233, 0.053139, 0.078855, 0.14257, 0.32511, 0.88454", \
+                        "0.037868, 0.042233, 0.053107, 0.078864, 0.14256, 0.32510, 0.88447", \
+                        "0.038000, 0.042330, 0.053280, 0.079053, 0.14288, 0.32556, 0.88476");
                 }
             }
         }

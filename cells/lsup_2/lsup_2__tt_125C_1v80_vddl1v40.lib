@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047241;
-            rise_capacitance : 0.0047275;
-            fall_capacitance : 0.0047207;
+            capacitance : 0.0047632;
+            rise_capacitance : 0.0047633;
+            fall_capacitance : 0.0047631;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.26013;
+            max_capacitance : 0.22927;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.063741, 0.069232, 0.083338, 0.11926, 0.21428, 0.48492, 1.2710", \
-                        "0.069657, 0.075150, 0.089252, 0.12515, 0.22017, 0.49087, 1.2770", \
-                        "0.083883, 0.089363, 0.10339, 0.13919, 0.23423, 0.50504, 1.2913", \
-                        "0.11806, 0.12347, 0.13728, 0.17270, 0.26765, 0.53870, 1.3251", \
-                        "0.18700, 0.19360, 0.20884, 0.24455, 0.33899, 0.60993, 1.3966", \
-                        "0.31768, 0.32638, 0.34571, 0.38420, 0.47816, 0.74861, 1.5352", \
-                        "0.58455, 0.59489, 0.61862, 0.66262, 0.75609, 1.0249, 1.8107");
+                    values ("0.070536, 0.076577, 0.092091, 0.13087, 0.23345, 0.52701, 1.3799", \
+                        "0.076499, 0.082545, 0.098044, 0.13682, 0.23942, 0.53299, 1.3859", \
+                        "0.090690, 0.096703, 0.11213, 0.15084, 0.25351, 0.54713, 1.4002", \
+                        "0.12470, 0.13059, 0.14578, 0.18419, 0.28688, 0.58074, 1.4339", \
+                        "0.19468, 0.20131, 0.21730, 0.25576, 0.35808, 0.65206, 1.5054", \
+                        "0.32581, 0.33414, 0.35304, 0.39319, 0.49507, 0.78865, 1.6419", \
+                        "0.58435, 0.59432, 0.61726, 0.66150, 0.76260, 1.0550, 1.9079");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.29938, 0.30605, 0.32156, 0.35393, 0.41809, 0.55804, 0.92875", \
-                        "0.30228, 0.30890, 0.32445, 0.35680, 0.42096, 0.56091, 0.93174", \
-                        "0.31287, 0.31951, 0.33498, 0.36731, 0.43146, 0.57144, 0.94227", \
-                        "0.34350, 0.35013, 0.36559, 0.39790, 0.46206, 0.60200, 0.97286", \
-                        "0.41568, 0.42234, 0.43783, 0.47011, 0.53421, 0.67419, 1.0450", \
-                        "0.53871, 0.54535, 0.56087, 0.59320, 0.65729, 0.79719, 1.1681", \
-                        "0.72710, 0.73372, 0.74927, 0.78161, 0.84588, 0.98612, 1.3575");
+                    values ("0.30552, 0.31213, 0.32786, 0.36145, 0.42960, 0.58186, 0.98998", \
+                        "0.30840, 0.31499, 0.33072, 0.36433, 0.43248, 0.58476, 0.99292", \
+                        "0.31878, 0.32536, 0.34106, 0.37464, 0.44281, 0.59508, 1.0030", \
+                        "0.34885, 0.35541, 0.37114, 0.40467, 0.47283, 0.62508, 1.0332", \
+                        "0.41907, 0.42560, 0.44132, 0.47485, 0.54292, 0.69517, 1.1032", \
+                        "0.53599, 0.54264, 0.55835, 0.59192, 0.65999, 0.81216, 1.2203", \
+                        "0.71390, 0.72044, 0.73625, 0.76987, 0.83817, 0.99079, 1.3997");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.021929, 0.027304, 0.042791, 0.087459, 0.21961, 0.61086, 1.7532", \
-                        "0.021910, 0.027313, 0.042826, 0.087403, 0.21934, 0.61089, 1.7532", \
-                        "0.021943, 0.027300, 0.042843, 0.087456, 0.21960, 0.61089, 1.7532", \
-                        "0.022599, 0.027779, 0.043106, 0.087496, 0.21931, 0.61083, 1.7533", \
-                        "0.030091, 0.034888, 0.048150, 0.089146, 0.21963, 0.61094, 1.7532", \
-                        "0.042020, 0.048125, 0.060988, 0.095803, 0.22085, 0.61112, 1.7531", \
-                        "0.056433, 0.063252, 0.077664, 0.10797, 0.22326, 0.61189, 1.7537");
+                    values ("0.026789, 0.032750, 0.049870, 0.098737, 0.24546, 0.67938, 1.9462", \
+                        "0.026811, 0.032807, 0.049874, 0.098727, 0.24546, 0.67936, 1.9461", \
+                        "0.026810, 0.032806, 0.049910, 0.098724, 0.24547, 0.67964, 1.9463", \
+                        "0.027181, 0.033114, 0.050075, 0.098719, 0.24528, 0.67936, 1.9460", \
+                        "0.033703, 0.038848, 0.054073, 0.10013, 0.24555, 0.67960, 1.9463", \
+                        "0.044934, 0.050593, 0.064533, 0.10519, 0.24631, 0.67984, 1.9461", \
+                        "0.058468, 0.065275, 0.080010, 0.11532, 0.24797, 0.68038, 1.9468");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033702, 0.038019, 0.048414, 0.071890, 0.12742, 0.28342, 0.76610", \
-                        "0.033683, 0.038019, 0.048457, 0.071902, 0.12743, 0.28344, 0.76602", \
-                        "0.033680, 0.038016, 0.048418, 0.071891, 0.12736, 0.28345, 0.76609", \
-                        "0.033683, 0.038048, 0.048420, 0.071880, 0.12740, 0.28341, 0.76615", \
-                        "0.033677, 0.038020, 0.048441, 0.071898, 0.12738, 0.28334, 0.76598", \
-                        "0.033905, 0.038236, 0.048606, 0.072053, 0.12751, 0.28341, 0.76612", \
-                        "0.033837, 0.038200, 0.048604, 0.072171, 0.12776, 0.28409, 0.76693");
+                    values ("0.037849, 0.042223, 0.053136, 0.078804, 0.14254, 0.32505, 0.88494", \
+                        "0.037837, 0.042179, 0.053106, 0.078822, 0.14255, 0.32512, 0.88464", \
+                        "0.037836, 0.042189, 0.053092, 0.078817, 0.14255, 0.32507, 0.88479", \
+                        "0.037820, 0.042179, 0.053072, 0.078835, 0.14256, 0.32512, 0.88479", \
+                        "0.037808, 0.042180, 0.053078, 0.078792, 0.14255, 0.32510, 0.88474", \
+                        "0.038064, 0.042405, 0.053276, 0.078907, 0.14271, 0.32511, 0.88490", \
+                        "0.037997, 0.042364, 0.053313, 0.079079, 0.14313, 0.32595, 0.88551");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033095, 0.034700, 0.039419, 0.053030, 0.091721, 0.20325, 0.52727", \
-                        "0.033049, 0.034660, 0.039372, 0.052980, 0.091678, 0.20320, 0.52721", \
-                        "0.033181, 0.034781, 0.039459, 0.053014, 0.091726, 0.20330, 0.52735", \
-                        "0.034307, 0.035873, 0.040448, 0.053865, 0.092565, 0.20424, 0.52836", \
-                        "0.038610, 0.040067, 0.044473, 0.057636, 0.096176, 0.20789, 0.53213", \
-                        "0.048562, 0.049869, 0.053980, 0.066751, 0.10487, 0.21639, 0.54068", \
-                        "0.069286, 0.070427, 0.074226, 0.086517, 0.12394, 0.23477, 0.55889");
+                    values ("0.029931, 0.031541, 0.036257, 0.049814, 0.088379, 0.19984, 0.52383", \
+                        "0.029876, 0.031483, 0.036198, 0.049755, 0.088327, 0.19979, 0.52378", \
+                        "0.029992, 0.031592, 0.036281, 0.049811, 0.088418, 0.19991, 0.52391", \
+                        "0.031074, 0.032628, 0.037217, 0.050639, 0.089273, 0.20086, 0.52492", \
+                        "0.035020, 0.036494, 0.040926, 0.054116, 0.092644, 0.20430, 0.52845", \
+                        "0.043975, 0.045323, 0.049503, 0.062338, 0.10051, 0.21202, 0.53624", \
+                        "0.062238, 0.063435, 0.067337, 0.079721, 0.11726, 0.22822, 0.55233");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.049098, 0.047354, 0.042628, 0.029562, -0.0082479, -0.11923, -0.44307", \
-                        "0.048426, 0.046681, 0.041954, 0.028887, -0.0089198, -0.11991, -0.44374", \
-                        "0.047620, 0.045877, 0.041138, 0.028065, -0.0097812, -0.12076, -0.44458", \
-                        "0.046923, 0.045173, 0.040436, 0.027365, -0.010477, -0.12146, -0.44528", \
-                        "0.047113, 0.045374, 0.040636, 0.027542, -0.010305, -0.12128, -0.44510", \
-                        "0.048699, 0.046956, 0.042211, 0.029108, -0.0087503, -0.11973, -0.44354", \
-                        "0.052185, 0.050440, 0.045695, 0.032590, -0.0052825, -0.11626, -0.44004");
+                    values ("0.045430, 0.043719, 0.039019, 0.025954, -0.011933, -0.12297, -0.44683", \
+                        "0.044845, 0.043136, 0.038439, 0.025368, -0.012518, -0.12355, -0.44741", \
+                        "0.044126, 0.042411, 0.037709, 0.024633, -0.013260, -0.12430, -0.44815", \
+                        "0.043459, 0.041749, 0.037046, 0.023971, -0.013935, -0.12497, -0.44882", \
+                        "0.043678, 0.041967, 0.037264, 0.024184, -0.013737, -0.12476, -0.44860", \
+                        "0.045001, 0.043279, 0.038569, 0.025475, -0.012448, -0.12348, -0.44731", \
+                        "0.047973, 0.046245, 0.041548, 0.028443, -0.0094888, -0.12051, -0.44433");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.063741, 0.069232, 0.083338, 0.11926, 0.21428, 0.48492, 1.2710", \
-                        "0.069657, 0.075150, 0.089252, 0.12515, 0.22017, 0.49087, 1.2770", \
-                        "0.083883, 0.089363, 0.10339, 0.13919, 0.23423, 0.50504, 1.2913", \
-                        "0.11806, 0.12347, 0.13728, 0.17270, 0.26765, 0.53870, 1.3251", \
-                        "0.18700, 0.19360, 0.20884, 0.24455, 0.33899, 0.60993, 1.3966", \
-                        "0.31768, 0.32638, 0.34571, 0.38420, 0.47816, 0.74861, 1.5352", \
-                        "0.58455, 0.59489, 0.61862, 0.66262, 0.75609, 1.0249, 1.8107");
+                    values ("0.070536, 0.076577, 0.092091, 0.13087, 0.23345, 0.52701, 1.3799", \
+                        "0.076499, 0.082545, 0.098044, 0.13682, 0.23942, 0.53299, 1.3859", \
+                        "0.090690, 0.096703, 0.11213, 0.15084, 0.25351, 0.54713, 1.4002", \
+                        "0.12470, 0.13059, 0.14578, 0.18419, 0.28688, 0.58074, 1.4339", \
+                        "0.19468, 0.20131, 0.21730, 0.25576, 0.35808, 0.65206, 1.5054", \
+                        "0.32581, 0.33414, 0.35304, 0.39319, 0.49507, 0.78865, 1.6419", \
+                        "0.58435, 0.59432, 0.61726, 0.66150, 0.76260, 1.0550, 1.9079");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.29938, 0.30605, 0.32156, 0.35393, 0.41809, 0.55804, 0.92875", \
-                        "0.30228, 0.30890, 0.32445, 0.35680, 0.42096, 0.56091, 0.93174", \
-                        "0.31287, 0.31951, 0.33498, 0.36731, 0.43146, 0.57144, 0.94227", \
-                        "0.34350, 0.35013, 0.36559, 0.39790, 0.46206, 0.60200, 0.97286", \
-                        "0.41568, 0.42234, 0.43783, 0.47011, 0.53421, 0.67419, 1.0450", \
-                        "0.53871, 0.54535, 0.56087, 0.59320, 0.65729, 0.79719, 1.1681", \
-                        "0.72710, 0.73372, 0.74927, 0.78161, 0.84588, 0.98612, 1.3575");
+                    values ("0.30552, 0.31213, 0.32786, 0.36145, 0.42960, 0.58186, 0.98998", \
+                        "0.30840, 0.31499, 0.33072, 0.36433, 0.43248, 0.58476, 0.99292", \
+                        "0.31878, 0.32536, 0.34106, 0.37464, 0.44281, 0.59508, 1.0030", \
+                        "0.34885, 0.35541, 0.37114, 0.40467, 0.47283, 0.62508, 1.0332", \
+                        "0.41907, 0.42560, 0.44132, 0.47485, 0.54292, 0.69517, 1.1032", \
+                        "0.53599, 0.54264, 0.55835, 0.59192, 0.65999, 0.81216, 1.2203", \
+                        "0.71390, 0.72044, 0.73625, 0.76987, 0.83817, 0.99079, 1.3997");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.021929, 0.027304, 0.042791, 0.087459, 0.21961, 0.61086, 1.7532", \
-                        "0.021910, 0.027313, 0.042826, 0.087403, 0.21934, 0.61089, 1.7532", \
-                        "0.021943, 0.027300, 0.042843, 0.087456, 0.21960, 0.61089, 1.7532", \
-                        "0.022599, 0.027779, 0.043106, 0.087496, 0.21931, 0.61083, 1.7533", \
-                        "0.030091, 0.034888, 0.048150, 0.089146, 0.21963, 0.61094, 1.7532", \
-                        "0.042020, 0.048125, 0.060988, 0.095803, 0.22085, 0.61112, 1.7531", \
-                        "0.056433, 0.063252, 0.077664, 0.10797, 0.22326, 0.61189, 1.7537");
+                    values ("0.026789, 0.032750, 0.049870, 0.098737, 0.24546, 0.67938, 1.9462", \
+                        "0.026811, 0.032807, 0.049874, 0.098727, 0.24546, 0.67936, 1.9461", \
+                        "0.026810, 0.032806, 0.049910, 0.098724, 0.24547, 0.67964, 1.9463", \
+                        "0.027181, 0.033114, 0.050075, 0.098719, 0.24528, 0.67936, 1.9460", \
+                        "0.033703, 0.038848, 0.054073, 0.10013, 0.24555, 0.67960, 1.9463", \
+                        "0.044934, 0.050593, 0.064533, 0.10519, 0.24631, 0.67984, 1.9461", \
+                        "0.058468, 0.065275, 0.080010, 0.11532, 0.24797, 0.68038, 1.9468");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033702, 0.038019, 0.048414, 0.071890, 0.12742, 0.28342, 0.76610", \
-                        "0.033683, 0.038019, 0.048457, 0.071902, 0.12743, 0.28344, 0.76602", \
-                        "0.033680, 0.038016, 0.048418, 0.071891, 0.12736, 0.28345, 0.76609", \
-                        "0.033683, 0.038048, 0.048420, 0.071880, 0.12740, 0.28341, 0.76615", \
-                        "0.033677, 0.038020, 0.048441, 0.071898, 0.12738, 0.28334, 0.76598", \
-                        "0.033905, 0.038236, 0.048606, 0.072053, 0.12751, 0.28341, 0.76612", \
-                        "0.033837, 0.038200, 0.048604, 0.072171, 0.12776, 0.28409, 0.76693");
+                    values ("0.037849, 0.042223, 0.053136, 0.078804, 0.14254, 0.32505, 0.88494", \
+                        "0.037837, 0.042179, 0.053106, 0.078822, 0.14255, 0.32512, 0.88464", \
+                        "0.037836, 0.042189, 0.053092, 0.078817, 0.14255, 0.32507, 0.88479", \
+                        "0.037820, 0.042179, 0.053072, 0.078835, 0.14256, 0.32512, 0.88479", \
+                        "0.037808, 0.042180, 0.053078, 0.078792, 0.14255, 0.32510, 0.88474", \
+                        "0.038064, 0.042405, 0.053276, 0.078907, 0.14271, 0.32511, 0.88490", \
+                        "0.037997, 0.042364, 0.053313, 0.079079, 0.14313, 0.32595, 0.88551");
                 }
             }
         }

@@ -54,7 +54,7 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v60") {
         area : 47.546;
         cell_leakage_power : 0.33149;
         leakage_power () {
-            value : 0.33796;
+            value : 0.33797;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0047799;
-            rise_capacitance : 0.0047779;
-            fall_capacitance : 0.0047818;
+            capacitance : 0.0048215;
+            rise_capacitance : 0.0048215;
+            fall_capacitance : 0.0048214;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.26015;
+            max_capacitance : 0.22928;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.051798, 0.056919, 0.070459, 0.10576, 0.20039, 0.47094, 1.2570", \
-                        "0.057148, 0.062263, 0.075763, 0.11103, 0.20572, 0.47622, 1.2624", \
-                        "0.069972, 0.075017, 0.088344, 0.12348, 0.21825, 0.48897, 1.2752", \
-                        "0.097353, 0.10255, 0.11588, 0.15070, 0.24547, 0.51639, 1.3027", \
-                        "0.14300, 0.14930, 0.16409, 0.19958, 0.29411, 0.56517, 1.3517", \
-                        "0.22021, 0.22862, 0.24729, 0.28517, 0.37925, 0.65008, 1.4367", \
-                        "0.36516, 0.37543, 0.39858, 0.44172, 0.53519, 0.80438, 1.5906");
+                    values ("0.058353, 0.064121, 0.079165, 0.11737, 0.21964, 0.51306, 1.3660", \
+                        "0.063711, 0.069463, 0.084484, 0.12267, 0.22499, 0.51842, 1.3713", \
+                        "0.076451, 0.082130, 0.096997, 0.13514, 0.23760, 0.53116, 1.3842", \
+                        "0.10388, 0.10962, 0.12436, 0.16228, 0.26485, 0.55869, 1.4118", \
+                        "0.15057, 0.15702, 0.17276, 0.21115, 0.31365, 0.60761, 1.4609", \
+                        "0.22936, 0.23755, 0.25600, 0.29578, 0.39778, 0.69177, 1.5451", \
+                        "0.37157, 0.38126, 0.40360, 0.44704, 0.54819, 0.84083, 1.6941");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.26708, 0.27374, 0.28927, 0.32164, 0.38580, 0.52576, 0.89645", \
-                        "0.26870, 0.27537, 0.29086, 0.32323, 0.38739, 0.52735, 0.89807", \
-                        "0.27796, 0.28457, 0.30005, 0.33238, 0.39649, 0.53646, 0.90727", \
-                        "0.30580, 0.31240, 0.32788, 0.36018, 0.42429, 0.56422, 0.93507", \
-                        "0.36020, 0.36679, 0.38227, 0.41455, 0.47862, 0.61858, 0.98935", \
-                        "0.44208, 0.44877, 0.46432, 0.49678, 0.56119, 0.70138, 1.0723", \
-                        "0.56605, 0.57272, 0.58824, 0.62065, 0.68495, 0.82540, 1.1975");
+                    values ("0.27595, 0.28257, 0.29831, 0.33193, 0.40009, 0.55233, 0.96036", \
+                        "0.27758, 0.28415, 0.29990, 0.33354, 0.40169, 0.55394, 0.96205", \
+                        "0.28639, 0.29301, 0.30871, 0.34228, 0.41043, 0.56267, 0.97081", \
+                        "0.31349, 0.32010, 0.33578, 0.36935, 0.43742, 0.58968, 0.99774", \
+                        "0.36529, 0.37188, 0.38757, 0.42110, 0.48917, 0.64142, 1.0495", \
+                        "0.44310, 0.44972, 0.46550, 0.49922, 0.56773, 0.72013, 1.1283", \
+                        "0.56160, 0.56821, 0.58399, 0.61770, 0.68609, 0.83893, 1.2483");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.019378, 0.024795, 0.040713, 0.086179, 0.21920, 0.61076, 1.7531", \
-                        "0.019397, 0.024837, 0.040750, 0.086248, 0.21919, 0.61058, 1.7531", \
-                        "0.019462, 0.024934, 0.040768, 0.086113, 0.21904, 0.61053, 1.7531", \
-                        "0.021581, 0.026637, 0.041694, 0.086312, 0.21920, 0.61062, 1.7527", \
-                        "0.028325, 0.033166, 0.046787, 0.088624, 0.21924, 0.61076, 1.7529", \
-                        "0.040031, 0.045830, 0.058634, 0.094477, 0.22052, 0.61108, 1.7531", \
-                        "0.054581, 0.061460, 0.075818, 0.10618, 0.22245, 0.61191, 1.7535");
+                    values ("0.024422, 0.030587, 0.048004, 0.097753, 0.24516, 0.67948, 1.9462", \
+                        "0.024430, 0.030574, 0.048047, 0.097726, 0.24508, 0.67950, 1.9461", \
+                        "0.024503, 0.030647, 0.048060, 0.097768, 0.24517, 0.67951, 1.9462", \
+                        "0.026104, 0.031928, 0.048719, 0.097857, 0.24517, 0.67952, 1.9462", \
+                        "0.032183, 0.037614, 0.053004, 0.099895, 0.24546, 0.67946, 1.9461", \
+                        "0.043386, 0.048971, 0.062791, 0.10427, 0.24617, 0.68005, 1.9461", \
+                        "0.056730, 0.063098, 0.077929, 0.11355, 0.24798, 0.68017, 1.9469");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033637, 0.038001, 0.048372, 0.071838, 0.12739, 0.28333, 0.76610", \
-                        "0.033639, 0.038012, 0.048372, 0.071832, 0.12732, 0.28342, 0.76607", \
-                        "0.033630, 0.038001, 0.048357, 0.071867, 0.12734, 0.28337, 0.76612", \
-                        "0.033632, 0.038006, 0.048377, 0.071849, 0.12735, 0.28339, 0.76612", \
-                        "0.033647, 0.037972, 0.048365, 0.071875, 0.12737, 0.28337, 0.76600", \
-                        "0.033938, 0.038267, 0.048732, 0.072376, 0.12795, 0.28363, 0.76605", \
-                        "0.033887, 0.038227, 0.048678, 0.072255, 0.12791, 0.28434, 0.76746");
+                    values ("0.037828, 0.042204, 0.053077, 0.078815, 0.14254, 0.32510, 0.88492", \
+                        "0.037816, 0.042158, 0.053101, 0.078815, 0.14254, 0.32512, 0.88495", \
+                        "0.037805, 0.042178, 0.053108, 0.078788, 0.14270, 0.32506, 0.88494", \
+                        "0.037818, 0.042137, 0.053066, 0.078813, 0.14258, 0.32506, 0.88480", \
+                        "0.037767, 0.042099, 0.053060, 0.078790, 0.14255, 0.32510, 0.88462", \
+                        "0.038136, 0.042505, 0.053492, 0.079355, 0.14332, 0.32528, 0.88482", \
+                        "0.038142, 0.042489, 0.053458, 0.079319, 0.14323, 0.32610, 0.88591");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.031940, 0.033620, 0.038445, 0.052097, 0.090730, 0.20218, 0.52618", \
-                        "0.031888, 0.033565, 0.038369, 0.052006, 0.090654, 0.20212, 0.52613", \
-                        "0.032040, 0.033671, 0.038392, 0.051985, 0.090685, 0.20221, 0.52623", \
-                        "0.033289, 0.034860, 0.039466, 0.052921, 0.091636, 0.20329, 0.52741", \
-                        "0.037147, 0.038630, 0.043044, 0.056274, 0.094863, 0.20658, 0.53079", \
-                        "0.046102, 0.047429, 0.051613, 0.064476, 0.10269, 0.21426, 0.53857", \
-                        "0.065573, 0.066734, 0.070563, 0.082916, 0.12045, 0.23144, 0.55559");
+                    values ("0.028835, 0.030506, 0.035308, 0.048868, 0.087367, 0.19878, 0.52275", \
+                        "0.028770, 0.030436, 0.035224, 0.048786, 0.087302, 0.19872, 0.52269", \
+                        "0.028923, 0.030557, 0.035288, 0.048829, 0.087405, 0.19887, 0.52287", \
+                        "0.030125, 0.031699, 0.036314, 0.049769, 0.088406, 0.19997, 0.52402", \
+                        "0.033714, 0.035198, 0.039655, 0.052899, 0.091461, 0.20310, 0.52723", \
+                        "0.041970, 0.043337, 0.047569, 0.060458, 0.098708, 0.21026, 0.53449", \
+                        "0.059666, 0.060881, 0.064810, 0.077262, 0.11489, 0.22594, 0.55009");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.051327, 0.049614, 0.044886, 0.031832, -0.0059946, -0.11697, -0.44086", \
-                        "0.050392, 0.048655, 0.043929, 0.030866, -0.0069674, -0.11794, -0.44182", \
-                        "0.049416, 0.047676, 0.042940, 0.029870, -0.0079704, -0.11896, -0.44278", \
-                        "0.048830, 0.047089, 0.042354, 0.029275, -0.0085861, -0.11957, -0.44341", \
-                        "0.049388, 0.047653, 0.042914, 0.029825, -0.0080384, -0.11901, -0.44281", \
-                        "0.051129, 0.049381, 0.044645, 0.031534, -0.0063407, -0.11733, -0.44111", \
-                        "0.055095, 0.053360, 0.048606, 0.035489, -0.0023945, -0.11336, -0.43716");
+                    values ("0.047769, 0.046059, 0.041369, 0.028308, -0.0095745, -0.12062, -0.44448", \
+                        "0.046949, 0.045238, 0.040550, 0.027487, -0.010399, -0.12145, -0.44529", \
+                        "0.046053, 0.044340, 0.039643, 0.026571, -0.011325, -0.12237, -0.44622", \
+                        "0.045515, 0.043806, 0.039103, 0.026024, -0.011889, -0.12294, -0.44677", \
+                        "0.045984, 0.044275, 0.039578, 0.026492, -0.011429, -0.12246, -0.44630", \
+                        "0.047480, 0.045760, 0.041051, 0.027952, -0.0099817, -0.12102, -0.44483", \
+                        "0.051089, 0.049367, 0.044665, 0.031556, -0.0063856, -0.11743, -0.44125");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.051798, 0.056919, 0.070459, 0.10576, 0.20039, 0.47094, 1.2570", \
-                        "0.057148, 0.062263, 0.075763, 0.11103, 0.20572, 0.47622, 1.2624", \
-                        "0.069972, 0.075017, 0.088344, 0.12348, 0.21825, 0.48897, 1.2752", \
-                        "0.097353, 0.10255, 0.11588, 0.15070, 0.24547, 0.51639, 1.3027", \
-                        "0.14300, 0.14930, 0.16409, 0.19958, 0.29411, 0.56517, 1.3517", \
-                        "0.22021, 0.22862, 0.24729, 0.28517, 0.37925, 0.65008, 1.4367", \
-                        "0.36516, 0.37543, 0.39858, 0.44172, 0.53519, 0.80438, 1.5906");
+                    values ("0.058353, 0.064121, 0.079165, 0.11737, 0.21964, 0.51306, 1.3660", \
+                        "0.063711, 0.069463, 0.084484, 0.12267, 0.22499, 0.51842, 1.3713", \
+                        "0.076451, 0.082130, 0.096997, 0.13514, 0.23760, 0.53116, 1.3842", \
+                        "0.10388, 0.10962, 0.12436, 0.16228, 0.26485, 0.55869, 1.4118", \
+                        "0.15057, 0.15702, 0.17276, 0.21115, 0.31365, 0.60761, 1.4609", \
+                        "0.22936, 0.23755, 0.25600, 0.29578, 0.39778, 0.69177, 1.5451", \
+                        "0.37157, 0.38126, 0.40360, 0.44704, 0.54819, 0.84083, 1.6941");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.26708, 0.27374, 0.28927, 0.32164, 0.38580, 0.52576, 0.89645", \
-                        "0.26870, 0.27537, 0.29086, 0.32323, 0.38739, 0.52735, 0.89807", \
-                        "0.27796, 0.28457, 0.30005, 0.33238, 0.39649, 0.53646, 0.90727", \
-                        "0.30580, 0.31240, 0.32788, 0.36018, 0.42429, 0.56422, 0.93507", \
-                        "0.36020, 0.36679, 0.38227, 0.41455, 0.47862, 0.61858, 0.98935", \
-                        "0.44208, 0.44877, 0.46432, 0.49678, 0.56119, 0.70138, 1.0723", \
-                        "0.56605, 0.57272, 0.58824, 0.62065, 0.68495, 0.82540, 1.1975");
+                    values ("0.27595, 0.28257, 0.29831, 0.33193, 0.40009, 0.55233, 0.96036", \
+                        "0.27758, 0.28415, 0.29990, 0.33354, 0.40169, 0.55394, 0.96205", \
+                        "0.28639, 0.29301, 0.30871, 0.34228, 0.41043, 0.56267, 0.97081", \
+                        "0.31349, 0.32010, 0.33578, 0.36935, 0.43742, 0.58968, 0.99774", \
+                        "0.36529, 0.37188, 0.38757, 0.42110, 0.48917, 0.64142, 1.0495", \
+                        "0.44310, 0.44972, 0.46550, 0.49922, 0.56773, 0.72013, 1.1283", \
+                        "0.56160, 0.56821, 0.58399, 0.61770, 0.68609, 0.83893, 1.2483");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.019378, 0.024795, 0.040713, 0.086179, 0.21920, 0.61076, 1.7531", \
-                        "0.019397, 0.024837, 0.040750, 0.086248, 0.21919, 0.61058, 1.7531", \
-                        "0.019462, 0.024934, 0.040768, 0.086113, 0.21904, 0.61053, 1.7531", \
-                        "0.021581, 0.026637, 0.041694, 0.086312, 0.21920, 0.61062, 1.7527", \
-                        "0.028325, 0.033166, 0.046787, 0.088624, 0.21924, 0.61076, 1.7529", \
-                        "0.040031, 0.045830, 0.058634, 0.094477, 0.22052, 0.61108, 1.7531", \
-                        "0.054581, 0.061460, 0.075818, 0.10618, 0.22245, 0.61191, 1.7535");
+                    values ("0.024422, 0.030587, 0.048004, 0.097753, 0.24516, 0.67948, 1.9462", \
+                        "0.024430, 0.030574, 0.048047, 0.097726, 0.24508, 0.67950, 1.9461", \
+                        "0.024503, 0.030647, 0.048060, 0.097768, 0.24517, 0.67951, 1.9462", \
+                        "0.026104, 0.031928, 0.048719, 0.097857, 0.24517, 0.67952, 1.9462", \
+                        "0.032183, 0.037614, 0.053004, 0.099895, 0.24546, 0.67946, 1.9461", \
+                        "0.043386, 0.048971, 0.062791, 0.10427, 0.24617, 0.68005, 1.9461", \
+                        "0.056730, 0.063098, 0.077929, 0.11355, 0.24798, 0.68017, 1.9469");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033637, 0.038001, 0.048372, 0.071838, 0.12739, 0.28333, 0.76610", \
-                        "0.033639, 0.038012, 0.048372, 0.071832, 0.12732, 0.28342, 0.76607", \
-                        "0.033630, 0.038001, 0.048357, 0.071867, 0.12734, 0.28337, 0.76612", \
-                        "0.033632, 0.038006, 0.048377, 0.071849, 0.12735, 0.28339, 0.76612", \
-                        "0.033647, 0.037972, 0.048365, 0.071875, 0.12737, 0.28337, 0.76600", \
-                        "0.033938, 0.038267, 0.048732, 0.072376, 0.12795, 0.28363, 0.76605", \
-                        "0.033887, 0.038227, 0.048678, 0.072255, 0.12791, 0.28434, 0.76746");
+                    values ("0.037828, 0.042204, 0.053077, 0.078815, 0.14254, 0.32510, 0.88492", \
+                        "0.037816, 0.042158, 0.053101, 0.078815, 0.14254, 0.32512, 0.88495", \
+                        "0.037805, 0.042178, 0.053108, 0.078788, 0.14270, 0.32506, 0.88494", \
+                        "0.037818, 0.042137, 0.053066, 0.078813, 0.14258, 0.32506, 0.88480", \
+                        "0.037767, 0.042099, 0.053060, 0.078790, 0.14255, 0.32510, 0.88462", \
+                        "0.038136, 0.042505, 0.053492, 0.079355, 0.14332, 0.32528, 0.88482", \
+                        "0.038142, 0.042489, 0.053458, 0.079319, 0.14323, 0.32610, 0.88591");
                 }
             }
         }

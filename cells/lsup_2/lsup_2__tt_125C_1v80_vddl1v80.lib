@@ -54,7 +54,7 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v80") {
         area : 47.546;
         cell_leakage_power : 0.34775;
         leakage_power () {
-            value : 0.35115;
+            value : 0.35116;
             when : "!A";
         }
         leakage_power () {
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0048256;
-            rise_capacitance : 0.0048258;
-            fall_capacitance : 0.0048254;
+            capacitance : 0.0048690;
+            rise_capacitance : 0.0048693;
+            fall_capacitance : 0.0048688;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.26015;
+            max_capacitance : 0.22925;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.045243, 0.050225, 0.063512, 0.098463, 0.19283, 0.46328, 1.2494", \
-                        "0.050108, 0.055047, 0.068261, 0.10319, 0.19766, 0.46809, 1.2543", \
-                        "0.061343, 0.066185, 0.079202, 0.11401, 0.20861, 0.47937, 1.2655", \
-                        "0.081047, 0.086158, 0.099427, 0.13412, 0.22874, 0.49970, 1.2861", \
-                        "0.10850, 0.11453, 0.12897, 0.16431, 0.25905, 0.53007, 1.3166", \
-                        "0.14396, 0.15202, 0.16995, 0.20741, 0.30166, 0.57264, 1.3592", \
-                        "0.18902, 0.19924, 0.22241, 0.26552, 0.35926, 0.62881, 1.4155");
+                    values ("0.051903, 0.057562, 0.072393, 0.11025, 0.21232, 0.50566, 1.3587", \
+                        "0.056725, 0.062365, 0.077122, 0.11500, 0.21713, 0.51056, 1.3635", \
+                        "0.067852, 0.073364, 0.087962, 0.12583, 0.22817, 0.52174, 1.3747", \
+                        "0.087562, 0.093257, 0.10806, 0.14587, 0.24832, 0.54209, 1.3952", \
+                        "0.11585, 0.12217, 0.13775, 0.17611, 0.27884, 0.57277, 1.4260", \
+                        "0.15322, 0.16119, 0.17933, 0.21903, 0.32121, 0.61541, 1.4689", \
+                        "0.19990, 0.20973, 0.23237, 0.27596, 0.37736, 0.67034, 1.5238");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.25046, 0.25714, 0.27268, 0.30507, 0.36921, 0.50913, 0.87996", \
-                        "0.25093, 0.25756, 0.27309, 0.30544, 0.36958, 0.50953, 0.88033", \
-                        "0.25895, 0.26558, 0.28107, 0.31335, 0.37746, 0.51742, 0.88807", \
-                        "0.28275, 0.28936, 0.30484, 0.33711, 0.40119, 0.54112, 0.91194", \
-                        "0.32294, 0.32957, 0.34504, 0.37732, 0.44139, 0.58136, 0.95216", \
-                        "0.38324, 0.38992, 0.40550, 0.43799, 0.50251, 0.64308, 1.0139", \
-                        "0.48881, 0.49554, 0.51122, 0.54385, 0.60864, 0.74954, 1.1218");
+                    values ("0.26089, 0.26752, 0.28328, 0.31692, 0.38507, 0.53732, 0.94530", \
+                        "0.26127, 0.26790, 0.28364, 0.31728, 0.38543, 0.53767, 0.94584", \
+                        "0.26881, 0.27539, 0.29110, 0.32467, 0.39280, 0.54503, 0.95317", \
+                        "0.29150, 0.29810, 0.31379, 0.34734, 0.41542, 0.56766, 0.97570", \
+                        "0.32972, 0.33631, 0.35202, 0.38551, 0.45357, 0.60580, 1.0139", \
+                        "0.38784, 0.39445, 0.41026, 0.44406, 0.51266, 0.66552, 1.0738", \
+                        "0.49204, 0.49874, 0.51465, 0.54865, 0.61756, 0.77099, 1.1808");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018225, 0.023734, 0.039784, 0.085600, 0.21879, 0.61065, 1.7530", \
-                        "0.018241, 0.023779, 0.039797, 0.085685, 0.21902, 0.61056, 1.7526", \
-                        "0.018422, 0.023899, 0.039910, 0.085638, 0.21875, 0.61068, 1.7528", \
-                        "0.020877, 0.026080, 0.041300, 0.085862, 0.21882, 0.61064, 1.7531", \
-                        "0.026782, 0.031602, 0.045558, 0.088046, 0.21956, 0.61059, 1.7531", \
-                        "0.037611, 0.043178, 0.056102, 0.093209, 0.22053, 0.61105, 1.7532", \
-                        "0.053293, 0.060073, 0.074560, 0.10521, 0.22257, 0.61169, 1.7536");
+                    values ("0.023422, 0.029593, 0.047208, 0.097227, 0.24502, 0.67945, 1.9462", \
+                        "0.023427, 0.029591, 0.047181, 0.097268, 0.24500, 0.67921, 1.9462", \
+                        "0.023544, 0.029688, 0.047224, 0.097275, 0.24501, 0.67923, 1.9461", \
+                        "0.025700, 0.031624, 0.048521, 0.097588, 0.24476, 0.67948, 1.9461", \
+                        "0.030994, 0.036420, 0.052229, 0.099594, 0.24565, 0.67925, 1.9462", \
+                        "0.041653, 0.047297, 0.061314, 0.10355, 0.24647, 0.67997, 1.9463", \
+                        "0.057002, 0.063557, 0.077873, 0.11337, 0.24781, 0.68073, 1.9468");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033609, 0.037978, 0.048336, 0.071824, 0.12738, 0.28336, 0.76617", \
-                        "0.033627, 0.037984, 0.048351, 0.071802, 0.12736, 0.28342, 0.76617", \
-                        "0.033605, 0.037963, 0.048366, 0.071826, 0.12740, 0.28336, 0.76621", \
-                        "0.033616, 0.037940, 0.048366, 0.071862, 0.12738, 0.28335, 0.76621", \
-                        "0.033624, 0.037985, 0.048345, 0.071857, 0.12738, 0.28337, 0.76593", \
-                        "0.033996, 0.038362, 0.048813, 0.072447, 0.12829, 0.28402, 0.76605", \
-                        "0.034394, 0.038783, 0.049265, 0.072947, 0.12874, 0.28494, 0.76808");
+                    values ("0.037828, 0.042166, 0.053100, 0.078784, 0.14257, 0.32511, 0.88471", \
+                        "0.037818, 0.042199, 0.053071, 0.078806, 0.14269, 0.32510, 0.88471", \
+                        "0.037804, 0.042154, 0.053099, 0.078748, 0.14255, 0.32513, 0.88474", \
+                        "0.037790, 0.042160, 0.053067, 0.078808, 0.14265, 0.32511, 0.88489", \
+                        "0.037718, 0.042127, 0.052972, 0.078731, 0.14253, 0.32507, 0.88449", \
+                        "0.038219, 0.042579, 0.053599, 0.079521, 0.14367, 0.32576, 0.88477", \
+                        "0.038790, 0.043236, 0.054232, 0.080137, 0.14419, 0.32694, 0.88676");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.031325, 0.033024, 0.037925, 0.051572, 0.090139, 0.20156, 0.52554", \
-                        "0.031248, 0.032952, 0.037795, 0.051428, 0.090037, 0.20145, 0.52546", \
-                        "0.031388, 0.032989, 0.037733, 0.051355, 0.090047, 0.20157, 0.52556", \
-                        "0.032606, 0.034168, 0.038797, 0.052279, 0.091002, 0.20264, 0.52674", \
-                        "0.036412, 0.037899, 0.042356, 0.055611, 0.094235, 0.20596, 0.53015", \
-                        "0.045607, 0.046961, 0.051176, 0.064102, 0.10241, 0.21403, 0.53835", \
-                        "0.066113, 0.067278, 0.071170, 0.083598, 0.12130, 0.23245, 0.55673");
+                    values ("0.028234, 0.029934, 0.034769, 0.048308, 0.086757, 0.19814, 0.52210", \
+                        "0.028139, 0.029824, 0.034644, 0.048188, 0.086662, 0.19806, 0.52202", \
+                        "0.028287, 0.029927, 0.034673, 0.048220, 0.086786, 0.19823, 0.52223", \
+                        "0.029488, 0.031064, 0.035695, 0.049168, 0.087804, 0.19936, 0.52339", \
+                        "0.033093, 0.034575, 0.039052, 0.052333, 0.090922, 0.20255, 0.52668", \
+                        "0.041748, 0.043120, 0.047371, 0.060333, 0.098665, 0.21024, 0.53448", \
+                        "0.061112, 0.062326, 0.066280, 0.078769, 0.11651, 0.22768, 0.55189");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.054517, 0.052792, 0.048070, 0.035024, -0.0027835, -0.11378, -0.43768", \
-                        "0.053296, 0.051572, 0.046835, 0.033779, -0.0040517, -0.11503, -0.43887", \
-                        "0.052222, 0.050481, 0.045747, 0.032679, -0.0051614, -0.11615, -0.44003", \
-                        "0.051980, 0.050240, 0.045504, 0.032426, -0.0054345, -0.11643, -0.44022", \
-                        "0.052905, 0.051176, 0.046438, 0.033350, -0.0045152, -0.11547, -0.43931", \
-                        "0.055660, 0.053896, 0.049152, 0.036043, -0.0018397, -0.11283, -0.43658", \
-                        "0.063570, 0.061816, 0.057056, 0.043922, 0.0060200, -0.10497, -0.42876");
+                    values ("0.050958, 0.049253, 0.044567, 0.031514, -0.0063705, -0.11742, -0.44128", \
+                        "0.049901, 0.048193, 0.043506, 0.030453, -0.0074439, -0.11849, -0.44234", \
+                        "0.048894, 0.047185, 0.042484, 0.029418, -0.0084875, -0.11953, -0.44338", \
+                        "0.048661, 0.046949, 0.042250, 0.029170, -0.0087470, -0.11980, -0.44363", \
+                        "0.049454, 0.047751, 0.043058, 0.029966, -0.0079595, -0.11898, -0.44281", \
+                        "0.052002, 0.050284, 0.045579, 0.032471, -0.0054766, -0.11651, -0.44029", \
+                        "0.059725, 0.058005, 0.053280, 0.040158, 0.0022081, -0.10883, -0.43264");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_125C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.045243, 0.050225, 0.063512, 0.098463, 0.19283, 0.46328, 1.2494", \
-                        "0.050108, 0.055047, 0.068261, 0.10319, 0.19766, 0.46809, 1.2543", \
-                        "0.061343, 0.066185, 0.079202, 0.11401, 0.20861, 0.47937, 1.2655", \
-                        "0.081047, 0.086158, 0.099427, 0.13412, 0.22874, 0.49970, 1.2861", \
-                        "0.10850, 0.11453, 0.12897, 0.16431, 0.25905, 0.53007, 1.3166", \
-                        "0.14396, 0.15202, 0.16995, 0.20741, 0.30166, 0.57264, 1.3592", \
-                        "0.18902, 0.19924, 0.22241, 0.26552, 0.35926, 0.62881, 1.4155");
+                    values ("0.051903, 0.057562, 0.072393, 0.11025, 0.21232, 0.50566, 1.3587", \
+                        "0.056725, 0.062365, 0.077122, 0.11500, 0.21713, 0.51056, 1.3635", \
+                        "0.067852, 0.073364, 0.087962, 0.12583, 0.22817, 0.52174, 1.3747", \
+                        "0.087562, 0.093257, 0.10806, 0.14587, 0.24832, 0.54209, 1.3952", \
+                        "0.11585, 0.12217, 0.13775, 0.17611, 0.27884, 0.57277, 1.4260", \
+                        "0.15322, 0.16119, 0.17933, 0.21903, 0.32121, 0.61541, 1.4689", \
+                        "0.19990, 0.20973, 0.23237, 0.27596, 0.37736, 0.67034, 1.5238");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.25046, 0.25714, 0.27268, 0.30507, 0.36921, 0.50913, 0.87996", \
-                        "0.25093, 0.25756, 0.27309, 0.30544, 0.36958, 0.50953, 0.88033", \
-                        "0.25895, 0.26558, 0.28107, 0.31335, 0.37746, 0.51742, 0.88807", \
-                        "0.28275, 0.28936, 0.30484, 0.33711, 0.40119, 0.54112, 0.91194", \
-                        "0.32294, 0.32957, 0.34504, 0.37732, 0.44139, 0.58136, 0.95216", \
-                        "0.38324, 0.38992, 0.40550, 0.43799, 0.50251, 0.64308, 1.0139", \
-                        "0.48881, 0.49554, 0.51122, 0.54385, 0.60864, 0.74954, 1.1218");
+                    values ("0.26089, 0.26752, 0.28328, 0.31692, 0.38507, 0.53732, 0.94530", \
+                        "0.26127, 0.26790, 0.28364, 0.31728, 0.38543, 0.53767, 0.94584", \
+                        "0.26881, 0.27539, 0.29110, 0.32467, 0.39280, 0.54503, 0.95317", \
+                        "0.29150, 0.29810, 0.31379, 0.34734, 0.41542, 0.56766, 0.97570", \
+                        "0.32972, 0.33631, 0.35202, 0.38551, 0.45357, 0.60580, 1.0139", \
+                        "0.38784, 0.39445, 0.41026, 0.44406, 0.51266, 0.66552, 1.0738", \
+                        "0.49204, 0.49874, 0.51465, 0.54865, 0.61756, 0.77099, 1.1808");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018225, 0.023734, 0.039784, 0.085600, 0.21879, 0.61065, 1.7530", \
-                        "0.018241, 0.023779, 0.039797, 0.085685, 0.21902, 0.61056, 1.7526", \
-                        "0.018422, 0.023899, 0.039910, 0.085638, 0.21875, 0.61068, 1.7528", \
-                        "0.020877, 0.026080, 0.041300, 0.085862, 0.21882, 0.61064, 1.7531", \
-                        "0.026782, 0.031602, 0.045558, 0.088046, 0.21956, 0.61059, 1.7531", \
-                        "0.037611, 0.043178, 0.056102, 0.093209, 0.22053, 0.61105, 1.7532", \
-                        "0.053293, 0.060073, 0.074560, 0.10521, 0.22257, 0.61169, 1.7536");
+                    values ("0.023422, 0.029593, 0.047208, 0.097227, 0.24502, 0.67945, 1.9462", \
+                        "0.023427, 0.029591, 0.047181, 0.097268, 0.24500, 0.67921, 1.9462", \
+                        "0.023544, 0.029688, 0.047224, 0.097275, 0.24501, 0.67923, 1.9461", \
+                        "0.025700, 0.031624, 0.048521, 0.097588, 0.24476, 0.67948, 1.9461", \
+                        "0.030994, 0.036420, 0.052229, 0.099594, 0.24565, 0.67925, 1.9462", \
+                        "0.041653, 0.047297, 0.061314, 0.10355, 0.24647, 0.67997, 1.9463", \
+                        "0.057002, 0.063557, 0.077873, 0.11337, 0.24781, 0.68073, 1.9468");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033609, 0.037978, 0.048336, 0.071824, 0.12738, 0.28336, 0.76617", \
-                        "0.033627, 0.037984, 0.048351, 0.071802, 0.12736, 0.28342, 0.76617", \
-                        "0.033605, 0.037963, 0.048366, 0.071826, 0.12740, 0.28336, 0.76621", \
-                        "0.033616, 0.037940, 0.048366, 0.071862, 0.12738, 0.28335, 0.76621", \
-                        "0.033624, 0.037985, 0.048345, 0.071857, 0.12738, 0.28337, 0.76593", \
-                        "0.033996, 0.038362, 0.048813, 0.072447, 0.12829, 0.28402, 0.76605", \
-                        "0.034394, 0.038783, 0.049265, 0.072947, 0.12874, 0.28494, 0.76808");
+                    values ("0.037828, 0.042166, 0.053100, 0.078784, 0.14257, 0.32511, 0.88471", \
+                        "0.037818, 0.042199, 0.053071, 0.078806, 0.14269, 0.32510, 0.88471", \
+                        "0.037804, 0.042154, 0.053099, 0.078748, 0.14255, 0.32513, 0.88474", \
+                        "0.037790, 0.042160, 0.053067, 0.078808, 0.14265, 0.32511, 0.88489", \
+                        "0.037718, 0.042127, 0.052972, 0.078731, 0.14253, 0.32507, 0.88449", \
+                        "0.038219, 0.042579, 0.053599, 0.079521, 0.14367, 0.32576, 0.88477", \
+                        "0.038790, 0.043236, 0.054232, 0.080137, 0.14419, 0.32694, 0.88676");
                 }
             }
         }

@@ -54,11 +54,11 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v00") {
         area : 47.546;
         cell_leakage_power : 0.023888;
         leakage_power () {
-            value : 0.026526;
+            value : 0.026527;
             when : "!A";
         }
         leakage_power () {
-            value : 0.021249;
+            value : 0.021250;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0038728;
-            rise_capacitance : 0.0042347;
-            fall_capacitance : 0.0035110;
+            capacitance : 0.0039355;
+            rise_capacitance : 0.0042699;
+            fall_capacitance : 0.0036012;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v00") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.22057;
+            max_capacitance : 0.19668;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.37216, 0.39428, 0.43581, 0.49580, 0.60887, 0.93667, 1.8928", \
-                        "0.37953, 0.40161, 0.44318, 0.50315, 0.61631, 0.94405, 1.9002", \
-                        "0.39781, 0.41965, 0.46119, 0.52107, 0.63422, 0.96197, 1.9181", \
-                        "0.44175, 0.46381, 0.50546, 0.56508, 0.67810, 1.0058, 1.9620", \
-                        "0.54766, 0.56913, 0.61042, 0.66958, 0.78257, 1.1102, 2.0667", \
-                        "0.81333, 0.83472, 0.87543, 0.93435, 1.0472, 1.3748, 2.3312", \
-                        "1.4685, 1.4899, 1.5305, 1.5892, 1.7018, 2.0291, 2.9855");
+                    values ("0.37414, 0.39332, 0.43155, 0.49028, 0.61337, 0.96942, 2.0062", \
+                        "0.38168, 0.40103, 0.43884, 0.49759, 0.62073, 0.97681, 2.0134", \
+                        "0.40044, 0.41955, 0.45739, 0.51587, 0.63901, 0.99516, 2.0319", \
+                        "0.44531, 0.46433, 0.50227, 0.56045, 0.68351, 1.0396, 2.0765", \
+                        "0.55103, 0.56970, 0.60741, 0.66516, 0.78812, 1.1446, 2.1813", \
+                        "0.80956, 0.82812, 0.86508, 0.92251, 1.0455, 1.4018, 2.4386", \
+                        "1.4455, 1.4640, 1.5007, 1.5579, 1.6805, 2.0363, 3.0735");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("5.7940, 5.8009, 5.8155, 5.8440, 5.8978, 6.0155, 6.3078", \
-                        "5.7909, 5.7976, 5.8121, 5.8410, 5.8947, 6.0126, 6.3050", \
-                        "5.7890, 5.7956, 5.8107, 5.8391, 5.8934, 6.0109, 6.3035", \
-                        "5.8039, 5.8106, 5.8250, 5.8541, 5.9079, 6.0256, 6.3180", \
-                        "5.8797, 5.8868, 5.9014, 5.9291, 5.9842, 6.1032, 6.3941", \
-                        "6.1175, 6.1235, 6.1375, 6.1667, 6.2179, 6.3427, 6.6310", \
-                        "6.7167, 6.7235, 6.7388, 6.7670, 6.8209, 6.9430, 7.2336");
+                    values ("5.1778, 5.1844, 5.1993, 5.2287, 5.2868, 5.4165, 5.7471", \
+                        "5.1752, 5.1817, 5.1965, 5.2263, 5.2843, 5.4139, 5.7445", \
+                        "5.1756, 5.1822, 5.1973, 5.2267, 5.2849, 5.4148, 5.7449", \
+                        "5.1942, 5.2008, 5.2160, 5.2452, 5.3033, 5.4330, 5.7642", \
+                        "5.2747, 5.2809, 5.2963, 5.3246, 5.3841, 5.5149, 5.8439", \
+                        "5.5142, 5.5196, 5.5348, 5.5653, 5.6226, 5.7570, 6.0850", \
+                        "6.1178, 6.1242, 6.1380, 6.1681, 6.2259, 6.3598, 6.6885");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.11932, 0.12357, 0.12631, 0.13671, 0.26116, 0.71919, 2.0650", \
-                        "0.11904, 0.12331, 0.12616, 0.13664, 0.26124, 0.71918, 2.0650", \
-                        "0.11880, 0.12296, 0.12592, 0.13653, 0.26121, 0.71915, 2.0650", \
-                        "0.11833, 0.12261, 0.12543, 0.13631, 0.26118, 0.71931, 2.0650", \
-                        "0.11603, 0.12066, 0.12394, 0.13564, 0.26109, 0.71910, 2.0648", \
-                        "0.11374, 0.11851, 0.12211, 0.13482, 0.26108, 0.71945, 2.0648", \
-                        "0.11269, 0.11801, 0.12162, 0.13466, 0.26112, 0.71965, 2.0651");
+                    values ("0.10722, 0.11177, 0.11772, 0.13933, 0.28667, 0.79067, 2.2655", \
+                        "0.10676, 0.11135, 0.11727, 0.13912, 0.28667, 0.79064, 2.2653", \
+                        "0.10618, 0.11077, 0.11684, 0.13899, 0.28663, 0.79065, 2.2654", \
+                        "0.10585, 0.11020, 0.11641, 0.13877, 0.28663, 0.79059, 2.2654", \
+                        "0.10445, 0.10895, 0.11527, 0.13819, 0.28678, 0.79061, 2.2652", \
+                        "0.10219, 0.10721, 0.11356, 0.13742, 0.28678, 0.79073, 2.2653", \
+                        "0.10046, 0.10601, 0.11253, 0.13705, 0.28680, 0.79098, 2.2655");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032715, 0.036303, 0.044572, 0.062967, 0.10608, 0.22415, 0.58912", \
-                        "0.032722, 0.036230, 0.044594, 0.062962, 0.10608, 0.22416, 0.58911", \
-                        "0.032730, 0.036244, 0.044561, 0.062937, 0.10608, 0.22413, 0.58910", \
-                        "0.032732, 0.036286, 0.044597, 0.062980, 0.10609, 0.22416, 0.58908", \
-                        "0.032714, 0.036323, 0.044599, 0.062987, 0.10612, 0.22415, 0.58914", \
-                        "0.032778, 0.036303, 0.044590, 0.062988, 0.10607, 0.22411, 0.58907", \
-                        "0.032797, 0.036312, 0.044585, 0.062981, 0.10612, 0.22415, 0.58913");
+                    values ("0.036558, 0.040014, 0.048510, 0.068628, 0.11906, 0.26114, 0.69572", \
+                        "0.036531, 0.039998, 0.048473, 0.068620, 0.11909, 0.26114, 0.69605", \
+                        "0.036546, 0.040013, 0.048500, 0.068681, 0.11909, 0.26115, 0.69606", \
+                        "0.036547, 0.040014, 0.048480, 0.068624, 0.11908, 0.26109, 0.69598", \
+                        "0.036555, 0.040011, 0.048501, 0.068668, 0.11904, 0.26115, 0.69569", \
+                        "0.036580, 0.039988, 0.048494, 0.068668, 0.11910, 0.26113, 0.69588", \
+                        "0.036629, 0.040006, 0.048468, 0.068670, 0.11911, 0.26115, 0.69551");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v00") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.064464, 0.065419, 0.069117, 0.081744, 0.11996, 0.23170, 0.55605", \
-                        "0.064268, 0.065247, 0.068946, 0.081579, 0.11981, 0.23154, 0.55591", \
-                        "0.064049, 0.065008, 0.068715, 0.081340, 0.11957, 0.23131, 0.55567", \
-                        "0.063868, 0.064851, 0.068607, 0.081227, 0.11943, 0.23115, 0.55552", \
-                        "0.064111, 0.065084, 0.068869, 0.081484, 0.11969, 0.23138, 0.55579", \
-                        "0.068151, 0.069153, 0.072963, 0.085615, 0.12379, 0.23542, 0.55983", \
-                        "0.084250, 0.085284, 0.089105, 0.10173, 0.13982, 0.25127, 0.57568");
+                    values ("0.055830, 0.057060, 0.061176, 0.074107, 0.11245, 0.22416, 0.54842", \
+                        "0.055576, 0.056815, 0.060913, 0.073864, 0.11222, 0.22393, 0.54818", \
+                        "0.055324, 0.056558, 0.060684, 0.073617, 0.11197, 0.22369, 0.54795", \
+                        "0.055258, 0.056485, 0.060639, 0.073559, 0.11189, 0.22362, 0.54788", \
+                        "0.055576, 0.056831, 0.060987, 0.073896, 0.11223, 0.22398, 0.54824", \
+                        "0.058623, 0.059899, 0.064084, 0.077007, 0.11532, 0.22702, 0.55133", \
+                        "0.071442, 0.072736, 0.076909, 0.089821, 0.12805, 0.23955, 0.56394");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.20505, 0.20359, 0.19927, 0.18649, 0.14872, 0.038248, -0.28556", \
-                        "0.20430, 0.20279, 0.19846, 0.18577, 0.14794, 0.037462, -0.28629", \
-                        "0.20277, 0.20130, 0.19699, 0.18426, 0.14653, 0.036010, -0.28780", \
-                        "0.20047, 0.19902, 0.19469, 0.18192, 0.14412, 0.033701, -0.29010", \
-                        "0.19783, 0.19635, 0.19203, 0.17924, 0.14148, 0.031064, -0.29280", \
-                        "0.19556, 0.19408, 0.18976, 0.17697, 0.13919, 0.028806, -0.29505", \
-                        "0.19374, 0.19223, 0.18793, 0.17516, 0.13742, 0.026937, -0.29688");
+                    values ("0.16936, 0.16789, 0.16359, 0.15078, 0.11302, 0.0024272, -0.32145", \
+                        "0.16863, 0.16714, 0.16284, 0.15007, 0.11230, 0.0017018, -0.32217", \
+                        "0.16731, 0.16584, 0.16154, 0.14876, 0.11102, 0.00042414, -0.32347", \
+                        "0.16534, 0.16387, 0.15954, 0.14678, 0.10902, -0.0015824, -0.32545", \
+                        "0.16303, 0.16154, 0.15721, 0.14444, 0.10667, -0.0039010, -0.32784", \
+                        "0.16100, 0.15951, 0.15517, 0.14237, 0.10459, -0.0059323, -0.32984", \
+                        "0.15939, 0.15791, 0.15356, 0.14080, 0.10304, -0.0076020, -0.33146");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v00") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.37216, 0.39428, 0.43581, 0.49580, 0.60887, 0.93667, 1.8928", \
-                        "0.37953, 0.40161, 0.44318, 0.50315, 0.61631, 0.94405, 1.9002", \
-                        "0.39781, 0.41965, 0.46119, 0.52107, 0.63422, 0.96197, 1.9181", \
-                        "0.44175, 0.46381, 0.50546, 0.56508, 0.67810, 1.0058, 1.9620", \
-                        "0.54766, 0.56913, 0.61042, 0.66958, 0.78257, 1.1102, 2.0667", \
-                        "0.81333, 0.83472, 0.87543, 0.93435, 1.0472, 1.3748, 2.3312", \
-                        "1.4685, 1.4899, 1.5305, 1.5892, 1.7018, 2.0291, 2.9855");
+                    values ("0.37414, 0.39332, 0.43155, 0.49028, 0.61337, 0.96942, 2.0062", \
+                        "0.38168, 0.40103, 0.43884, 0.49759, 0.62073, 0.97681, 2.0134", \
+                        "0.40044, 0.41955, 0.45739, 0.51587, 0.63901, 0.99516, 2.0319", \
+                        "0.44531, 0.46433, 0.50227, 0.56045, 0.68351, 1.0396, 2.0765", \
+                        "0.55103, 0.56970, 0.60741, 0.66516, 0.78812, 1.1446, 2.1813", \
+                        "0.80956, 0.82812, 0.86508, 0.92251, 1.0455, 1.4018, 2.4386", \
+                        "1.4455, 1.4640, 1.5007, 1.5579, 1.6805, 2.0363, 3.0735");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("5.7940, 5.8009, 5.8155, 5.8440, 5.8978, 6.0155, 6.3078", \
-                        "5.7909, 5.7976, 5.8121, 5.8410, 5.8947, 6.0126, 6.3050", \
-                        "5.7890, 5.7956, 5.8107, 5.8391, 5.8934, 6.0109, 6.3035", \
-                        "5.8039, 5.8106, 5.8250, 5.8541, 5.9079, 6.0256, 6.3180", \
-                        "5.8797, 5.8868, 5.9014, 5.9291, 5.9842, 6.1032, 6.3941", \
-                        "6.1175, 6.1235, 6.1375, 6.1667, 6.2179, 6.3427, 6.6310", \
-                        "6.7167, 6.7235, 6.7388, 6.7670, 6.8209, 6.9430, 7.2336");
+                    values ("5.1778, 5.1844, 5.1993, 5.2287, 5.2868, 5.4165, 5.7471", \
+                        "5.1752, 5.1817, 5.1965, 5.2263, 5.2843, 5.4139, 5.7445", \
+                        "5.1756, 5.1822, 5.1973, 5.2267, 5.2849, 5.4148, 5.7449", \
+                        "5.1942, 5.2008, 5.2160, 5.2452, 5.3033, 5.4330, 5.7642", \
+                        "5.2747, 5.2809, 5.2963, 5.3246, 5.3841, 5.5149, 5.8439", \
+                        "5.5142, 5.5196, 5.5348, 5.5653, 5.6226, 5.7570, 6.0850", \
+                        "6.1178, 6.1242, 6.1380, 6.1681, 6.2259, 6.3598, 6.6885");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.11932, 0.12357, 0.12631, 0.13671, 0.26116, 0.71919, 2.0650", \
-                        "0.11904, 0.12331, 0.12616, 0.13664, 0.26124, 0.71918, 2.0650", \
-                        "0.11880, 0.12296, 0.12592, 0.13653, 0.26121, 0.71915, 2.0650", \
-                        "0.11833, 0.12261, 0.12543, 0.13631, 0.26118, 0.71931, 2.0650", \
-                        "0.11603, 0.12066, 0.12394, 0.13564, 0.26109, 0.71910, 2.0648", \
-                        "0.11374, 0.11851, 0.12211, 0.13482, 0.26108, 0.71945, 2.0648", \
-                        "0.11269, 0.11801, 0.12162, 0.13466, 0.26112, 0.71965, 2.0651");
+                    values ("0.10722, 0.11177, 0.11772, 0.13933, 0.28667, 0.79067, 2.2655", \
+                        "0.10676, 0.11135, 0.11727, 0.13912, 0.28667, 0.79064, 2.2653", \
+                        "0.10618, 0.11077, 0.11684, 0.13899, 0.28663, 0.79065, 2.2654", \
+                        "0.10585, 0.11020, 0.11641, 0.13877, 0.28663, 0.79059, 2.2654", \
+                        "0.10445, 0.10895, 0.11527, 0.13819, 0.28678, 0.79061, 2.2652", \
+                        "0.10219, 0.10721, 0.11356, 0.13742, 0.28678, 0.79073, 2.2653", \
+                        "0.10046, 0.10601, 0.11253, 0.13705, 0.28680, 0.79098, 2.2655");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032715, 0.036303, 0.044572, 0.062967, 0.10608, 0.22415, 0.58912", \
-                        "0.032722, 0.036230, 0.044594, 0.062962, 0.10608, 0.22416, 0.58911", \
-                        "0.032730, 0.036244, 0.044561, 0.062937, 0.10608, 0.22413, 0.58910", \
-                        "0.032732, 0.036286, 0.044597, 0.062980, 0.10609, 0.22416, 0.58908", \
-                        "0.032714, 0.036323, 0.044599, 0.062987, 0.10612, 0.22415, 0.58914", \
-                        "0.032778, 0.036303, 0.044590, 0.062988, 0.10607, 0.22411, 0.58907", \
-                        "0.032797, 0.036312, 0.044585, 0.062981, 0.10612, 0.22415, 0.58913");
+                    values ("0.036558, 0.040014, 0.048510, 0.068628, 0.11906, 0.26114, 0.69572", \
+                        "0.036531, 0.039998, 0.048473, 0.068620, 0.11909, 0.26114, 0.69605", \
+                        "0.036546, 0.040013, 0.048500, 0.068681, 0.11909, 0.26115, 0.69606", \
+                        "0.036547, 0.040014, 0.048480, 0.068624, 0.11908, 0.26109, 0.69598", \
+                        "0.036555, 0.040011, 0.048501, 0.068668, 0.11904, 0.26115, 0.69569", \
+                        "0.036580, 0.039988, 0.048494, 0.068668, 0.11910, 0.26113, 0.69588", \
+                        "0.036629, 0.040006, 0.048468, 0.068670, 0.11911, 0.26115, 0.69551");
                 }
             }
         }

@@ -58,7 +58,7 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v20") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.021695;
+            value : 0.021696;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v20") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0043653;
-            rise_capacitance : 0.0043670;
-            fall_capacitance : 0.0043636;
+            capacitance : 0.0044077;
+            rise_capacitance : 0.0044074;
+            fall_capacitance : 0.0044079;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v20") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.22071;
+            max_capacitance : 0.19680;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.093656, 0.10046, 0.11727, 0.15950, 0.27432, 0.60360, 1.5599", \
-                        "0.10092, 0.10773, 0.12452, 0.16675, 0.28157, 0.61091, 1.5670", \
-                        "0.11813, 0.12492, 0.14171, 0.18388, 0.29866, 0.62804, 1.5842", \
-                        "0.15938, 0.16614, 0.18282, 0.22477, 0.33940, 0.66884, 1.6252", \
-                        "0.26013, 0.26684, 0.28336, 0.32503, 0.43944, 0.76907, 1.7258", \
-                        "0.48827, 0.49673, 0.51515, 0.55688, 0.67072, 1.0001, 1.9571", \
-                        "0.97893, 0.99058, 1.0146, 1.0591, 1.1722, 1.5009, 2.4578");
+                    values ("0.10557, 0.11282, 0.13098, 0.17639, 0.30048, 0.65720, 1.6937", \
+                        "0.11306, 0.12029, 0.13845, 0.18386, 0.30796, 0.66468, 1.7012", \
+                        "0.13041, 0.13764, 0.15579, 0.20115, 0.32526, 0.68195, 1.7186", \
+                        "0.17143, 0.17863, 0.19668, 0.24182, 0.36589, 0.72281, 1.7595", \
+                        "0.27117, 0.27826, 0.29611, 0.34099, 0.46495, 0.82208, 1.8591", \
+                        "0.49896, 0.50705, 0.52583, 0.57064, 0.69414, 1.0512, 2.0885", \
+                        "0.98047, 0.99160, 1.0148, 1.0614, 1.1843, 1.5411, 2.5783");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.66389, 0.67058, 0.68524, 0.71375, 0.76792, 0.88237, 1.1764", \
-                        "0.66839, 0.67506, 0.68977, 0.71829, 0.77241, 0.88685, 1.1809", \
-                        "0.68303, 0.68972, 0.70427, 0.73288, 0.78699, 0.90145, 1.1956", \
-                        "0.72505, 0.73175, 0.74630, 0.77489, 0.82902, 0.94343, 1.2374", \
-                        "0.83171, 0.83835, 0.85292, 0.88132, 0.93536, 1.0496, 1.3437", \
-                        "1.0849, 1.0915, 1.1061, 1.1345, 1.1886, 1.3027, 1.5964", \
-                        "1.6756, 1.6823, 1.6969, 1.7253, 1.7793, 1.8937, 2.1874");
+                    values ("0.63738, 0.64397, 0.65875, 0.68843, 0.74664, 0.87345, 1.2055", \
+                        "0.64232, 0.64888, 0.66365, 0.69335, 0.75162, 0.87842, 1.2105", \
+                        "0.65742, 0.66403, 0.67886, 0.70859, 0.76670, 0.89359, 1.2257", \
+                        "0.69972, 0.70627, 0.72087, 0.75066, 0.80887, 0.93560, 1.2678", \
+                        "0.80608, 0.81259, 0.82735, 0.85693, 0.91500, 1.0417, 1.3738", \
+                        "1.0587, 1.0653, 1.0799, 1.1096, 1.1676, 1.2942, 1.6261", \
+                        "1.6482, 1.6549, 1.6696, 1.6992, 1.7573, 1.8840, 2.2159");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.026836, 0.032636, 0.049612, 0.10066, 0.25680, 0.71834, 2.0641", \
-                        "0.026816, 0.032615, 0.049584, 0.10067, 0.25678, 0.71814, 2.0642", \
-                        "0.026811, 0.032602, 0.049577, 0.10067, 0.25680, 0.71825, 2.0642", \
-                        "0.026711, 0.032495, 0.049467, 0.10055, 0.25687, 0.71837, 2.0641", \
-                        "0.027241, 0.032887, 0.049646, 0.10064, 0.25679, 0.71842, 2.0642", \
-                        "0.037608, 0.042332, 0.055520, 0.10193, 0.25692, 0.71838, 2.0641", \
-                        "0.055936, 0.060628, 0.070715, 0.10802, 0.25734, 0.71882, 2.0641");
+                    values ("0.031721, 0.038059, 0.056654, 0.11250, 0.28400, 0.79000, 2.2645", \
+                        "0.031719, 0.038083, 0.056604, 0.11252, 0.28406, 0.78998, 2.2645", \
+                        "0.031774, 0.038029, 0.056621, 0.11255, 0.28403, 0.78987, 2.2647", \
+                        "0.031711, 0.037973, 0.056506, 0.11252, 0.28401, 0.78982, 2.2647", \
+                        "0.031723, 0.037884, 0.056531, 0.11249, 0.28415, 0.78985, 2.2644", \
+                        "0.039526, 0.044688, 0.060435, 0.11331, 0.28424, 0.79006, 2.2647", \
+                        "0.057163, 0.061419, 0.073173, 0.11790, 0.28465, 0.79000, 2.2647");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032364, 0.035833, 0.044162, 0.062481, 0.10569, 0.22398, 0.58916", \
-                        "0.032379, 0.035846, 0.044162, 0.062477, 0.10573, 0.22398, 0.58908", \
-                        "0.032324, 0.035930, 0.044165, 0.062499, 0.10573, 0.22397, 0.58914", \
-                        "0.032404, 0.035908, 0.044130, 0.062484, 0.10573, 0.22396, 0.58909", \
-                        "0.032413, 0.035915, 0.044138, 0.062501, 0.10573, 0.22395, 0.58915", \
-                        "0.032343, 0.035894, 0.044140, 0.062505, 0.10572, 0.22397, 0.58914", \
-                        "0.032405, 0.035890, 0.044160, 0.062506, 0.10573, 0.22396, 0.58907");
+                    values ("0.036575, 0.040039, 0.048449, 0.068539, 0.11899, 0.26113, 0.69608", \
+                        "0.036587, 0.040035, 0.048482, 0.068574, 0.11896, 0.26114, 0.69607", \
+                        "0.036611, 0.040035, 0.048481, 0.068568, 0.11899, 0.26095, 0.69613", \
+                        "0.036615, 0.040033, 0.048446, 0.068569, 0.11895, 0.26095, 0.69606", \
+                        "0.036617, 0.040025, 0.048433, 0.068570, 0.11897, 0.26113, 0.69611", \
+                        "0.036531, 0.040017, 0.048428, 0.068569, 0.11896, 0.26114, 0.69615", \
+                        "0.036551, 0.040009, 0.048411, 0.068571, 0.11901, 0.26112, 0.69565");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v20") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.033943, 0.035515, 0.040152, 0.053661, 0.092385, 0.20402, 0.52808", \
-                        "0.033881, 0.035454, 0.040093, 0.053594, 0.092324, 0.20397, 0.52804", \
-                        "0.033881, 0.035454, 0.040092, 0.053581, 0.092286, 0.20394, 0.52804", \
-                        "0.034289, 0.035861, 0.040486, 0.053909, 0.092559, 0.20426, 0.52841", \
-                        "0.037270, 0.038815, 0.043377, 0.056732, 0.095326, 0.20707, 0.53135", \
-                        "0.046637, 0.048114, 0.052566, 0.065778, 0.10429, 0.21599, 0.54040", \
-                        "0.067258, 0.068622, 0.072899, 0.085932, 0.12427, 0.23583, 0.56027");
+                    values ("0.030744, 0.032333, 0.036992, 0.050491, 0.089097, 0.20063, 0.52465", \
+                        "0.030671, 0.032259, 0.036918, 0.050420, 0.089032, 0.20056, 0.52458", \
+                        "0.030670, 0.032258, 0.036918, 0.050403, 0.089020, 0.20057, 0.52459", \
+                        "0.031082, 0.032669, 0.037307, 0.050731, 0.089327, 0.20093, 0.52499", \
+                        "0.033649, 0.035211, 0.039803, 0.053154, 0.091724, 0.20340, 0.52756", \
+                        "0.041771, 0.043288, 0.047801, 0.061049, 0.099548, 0.21124, 0.53553", \
+                        "0.059131, 0.060570, 0.064971, 0.078088, 0.11645, 0.22802, 0.55239");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.050491, 0.049043, 0.044787, 0.032140, -0.0054297, -0.11629, -0.44014", \
-                        "0.050055, 0.048588, 0.044335, 0.031666, -0.0058822, -0.11678, -0.44062", \
-                        "0.049410, 0.047951, 0.043699, 0.031054, -0.0065247, -0.11741, -0.44120", \
-                        "0.048797, 0.047347, 0.043061, 0.030428, -0.0071754, -0.11806, -0.44189", \
-                        "0.048318, 0.046844, 0.042586, 0.029936, -0.0076729, -0.11856, -0.44238", \
-                        "0.047971, 0.046514, 0.042227, 0.029594, -0.0080394, -0.11893, -0.44276", \
-                        "0.047698, 0.046228, 0.041953, 0.029295, -0.0083519, -0.11924, -0.44302");
+                    values ("0.045253, 0.043776, 0.039494, 0.026821, -0.010817, -0.12176, -0.44562", \
+                        "0.044863, 0.043404, 0.039126, 0.026454, -0.011190, -0.12213, -0.44598", \
+                        "0.044338, 0.042871, 0.038583, 0.025921, -0.011742, -0.12268, -0.44653", \
+                        "0.043774, 0.042308, 0.038021, 0.025345, -0.012328, -0.12328, -0.44711", \
+                        "0.043317, 0.041852, 0.037575, 0.024894, -0.012789, -0.12375, -0.44758", \
+                        "0.043013, 0.041532, 0.037232, 0.024556, -0.013144, -0.12408, -0.44792", \
+                        "0.042742, 0.041267, 0.036972, 0.024289, -0.013406, -0.12436, -0.44818");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v20") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.093656, 0.10046, 0.11727, 0.15950, 0.27432, 0.60360, 1.5599", \
-                        "0.10092, 0.10773, 0.12452, 0.16675, 0.28157, 0.61091, 1.5670", \
-                        "0.11813, 0.12492, 0.14171, 0.18388, 0.29866, 0.62804, 1.5842", \
-                        "0.15938, 0.16614, 0.18282, 0.22477, 0.33940, 0.66884, 1.6252", \
-                        "0.26013, 0.26684, 0.28336, 0.32503, 0.43944, 0.76907, 1.7258", \
-                        "0.48827, 0.49673, 0.51515, 0.55688, 0.67072, 1.0001, 1.9571", \
-                        "0.97893, 0.99058, 1.0146, 1.0591, 1.1722, 1.5009, 2.4578");
+                    values ("0.10557, 0.11282, 0.13098, 0.17639, 0.30048, 0.65720, 1.6937", \
+                        "0.11306, 0.12029, 0.13845, 0.18386, 0.30796, 0.66468, 1.7012", \
+                        "0.13041, 0.13764, 0.15579, 0.20115, 0.32526, 0.68195, 1.7186", \
+                        "0.17143, 0.17863, 0.19668, 0.24182, 0.36589, 0.72281, 1.7595", \
+                        "0.27117, 0.27826, 0.29611, 0.34099, 0.46495, 0.82208, 1.8591", \
+                        "0.49896, 0.50705, 0.52583, 0.57064, 0.69414, 1.0512, 2.0885", \
+                        "0.98047, 0.99160, 1.0148, 1.0614, 1.1843, 1.5411, 2.5783");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.66389, 0.67058, 0.68524, 0.71375, 0.76792, 0.88237, 1.1764", \
-                        "0.66839, 0.67506, 0.68977, 0.71829, 0.77241, 0.88685, 1.1809", \
-                        "0.68303, 0.68972, 0.70427, 0.73288, 0.78699, 0.90145, 1.1956", \
-                        "0.72505, 0.73175, 0.74630, 0.77489, 0.82902, 0.94343, 1.2374", \
-                        "0.83171, 0.83835, 0.85292, 0.88132, 0.93536, 1.0496, 1.3437", \
-                        "1.0849, 1.0915, 1.1061, 1.1345, 1.1886, 1.3027, 1.5964", \
-                        "1.6756, 1.6823, 1.6969, 1.7253, 1.7793, 1.8937, 2.1874");
+                    values ("0.63738, 0.64397, 0.65875, 0.68843, 0.74664, 0.87345, 1.2055", \
+                        "0.64232, 0.64888, 0.66365, 0.69335, 0.75162, 0.87842, 1.2105", \
+                        "0.65742, 0.66403, 0.67886, 0.70859, 0.76670, 0.89359, 1.2257", \
+                        "0.69972, 0.70627, 0.72087, 0.75066, 0.80887, 0.93560, 1.2678", \
+                        "0.80608, 0.81259, 0.82735, 0.85693, 0.91500, 1.0417, 1.3738", \
+                        "1.0587, 1.0653, 1.0799, 1.1096, 1.1676, 1.2942, 1.6261", \
+                        "1.6482, 1.6549, 1.6696, 1.6992, 1.7573, 1.8840, 2.2159");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.026836, 0.032636, 0.049612, 0.10066, 0.25680, 0.71834, 2.0641", \
-                        "0.026816, 0.032615, 0.049584, 0.10067, 0.25678, 0.71814, 2.0642", \
-                        "0.026811, 0.032602, 0.049577, 0.10067, 0.25680, 0.71825, 2.0642", \
-                        "0.026711, 0.032495, 0.049467, 0.10055, 0.25687, 0.71837, 2.0641", \
-                        "0.027241, 0.032887, 0.049646, 0.10064, 0.25679, 0.71842, 2.0642", \
-                        "0.037608, 0.042332, 0.055520, 0.10193, 0.25692, 0.71838, 2.0641", \
-                        "0.055936, 0.060628, 0.070715, 0.10802, 0.25734, 0.71882, 2.0641");
+                    values ("0.031721, 0.038059, 0.056654, 0.11250, 0.28400, 0.79000, 2.2645", \
+                        "0.031719, 0.038083, 0.056604, 0.11252, 0.28406, 0.78998, 2.2645", \
+                        "0.031774, 0.038029, 0.056621, 0.11255, 0.28403, 0.78987, 2.2647", \
+                        "0.031711, 0.037973, 0.056506, 0.11252, 0.28401, 0.78982, 2.2647", \
+                        "0.031723, 0.037884, 0.056531, 0.11249, 0.28415, 0.78985, 2.2644", \
+                        "0.039526, 0.044688, 0.060435, 0.11331, 0.28424, 0.79006, 2.2647", \
+                        "0.057163, 0.061419, 0.073173, 0.11790, 0.28465, 0.79000, 2.2647");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032364, 0.035833, 0.044162, 0.062481, 0.10569, 0.22398, 0.58916", \
-                        "0.032379, 0.035846, 0.044162, 0.062477, 0.10573, 0.22398, 0.58908", \
-                        "0.032324, 0.035930, 0.044165, 0.062499, 0.10573, 0.22397, 0.58914", \
-                        "0.032404, 0.035908, 0.044130, 0.062484, 0.10573, 0.22396, 0.58909", \
-                        "0.032413, 0.035915, 0.044138, 0.062501, 0.10573, 0.22395, 0.58915", \
-                        "0.032343, 0.035894, 0.044140, 0.062505, 0.10572, 0.22397, 0.58914", \
-                        "0.032405, 0.035890, 0.044160, 0.062506, 0.10573, 0.22396, 0.58907");
+                    values ("0.036575, 0.040039, 0.048449, 0.068539, 0.11899, 0.26113, 0.69608", \
+                        "0.036587, 0.040035, 0.048482, 0.068574, 0.11896, 0.26114, 0.69607", \
+                        "0.036611, 0.040035, 0.048481, 0.068568, 0.11899, 0.26095, 0.69613", \
+                        "0.036615, 0.040033, 0.048446, 0.068569, 0.11895, 0.26095, 0.69606", \
+                        "0.036617, 0.040025, 0.048433, 0.068570, 0.11897, 0.26113, 0.69611", \
+                        "0.036531, 0.040017, 0.048428, 0.068569, 0.11896, 0.26114, 0.69615", \
+                        "0.036551, 0.040009, 0.048411, 0.068571, 0.11901, 0.26112, 0.69565");
                 }
             }
         }

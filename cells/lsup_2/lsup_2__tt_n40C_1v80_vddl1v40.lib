@@ -52,13 +52,13 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v40") {
     }
     cell ("gatelabs__lsup_2") {
         area : 47.546;
-        cell_leakage_power : 0.024886;
+        cell_leakage_power : 0.024887;
         leakage_power () {
             value : 0.027487;
             when : "!A";
         }
         leakage_power () {
-            value : 0.022286;
+            value : 0.022287;
             when : "A";
         }
         is_level_shifter : true;
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v40") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0044803;
-            rise_capacitance : 0.0044834;
-            fall_capacitance : 0.0044772;
+            capacitance : 0.0045266;
+            rise_capacitance : 0.0045261;
+            fall_capacitance : 0.0045271;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v40") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.22075;
+            max_capacitance : 0.19680;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.061561, 0.067353, 0.082964, 0.12457, 0.23909, 0.56814, 1.5242", \
-                        "0.068073, 0.073856, 0.089434, 0.13101, 0.24559, 0.57463, 1.5307", \
-                        "0.083535, 0.089291, 0.10479, 0.14616, 0.26075, 0.58992, 1.5461", \
-                        "0.12049, 0.12617, 0.14147, 0.18260, 0.29716, 0.62665, 1.5830", \
-                        "0.19853, 0.20471, 0.22034, 0.26129, 0.37562, 0.70521, 1.6619", \
-                        "0.35332, 0.36125, 0.37900, 0.42051, 0.53453, 0.86395, 1.8208", \
-                        "0.67711, 0.68815, 0.71098, 0.75469, 0.86794, 1.1971, 2.1538");
+                    values ("0.070791, 0.077326, 0.094613, 0.13947, 0.26321, 0.61972, 1.6561", \
+                        "0.077379, 0.083905, 0.10118, 0.14601, 0.26983, 0.62631, 1.6626", \
+                        "0.092826, 0.099331, 0.11650, 0.16122, 0.28510, 0.64173, 1.6781", \
+                        "0.12964, 0.13607, 0.15304, 0.19758, 0.32161, 0.67849, 1.7151", \
+                        "0.20900, 0.21563, 0.23278, 0.27715, 0.40105, 0.75818, 1.7951", \
+                        "0.36534, 0.37304, 0.39139, 0.43611, 0.55985, 0.91699, 1.9541", \
+                        "0.68339, 0.69367, 0.71574, 0.76174, 0.88484, 1.2419, 2.2792");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.36803, 0.37470, 0.38935, 0.41787, 0.47197, 0.58633, 0.88026", \
-                        "0.37201, 0.37869, 0.39331, 0.42182, 0.47593, 0.59030, 0.88427", \
-                        "0.38645, 0.39310, 0.40769, 0.43619, 0.49027, 0.60462, 0.89867", \
-                        "0.42665, 0.43333, 0.44791, 0.47637, 0.53042, 0.64481, 0.93874", \
-                        "0.52539, 0.53206, 0.54661, 0.57508, 0.62910, 0.74344, 1.0374", \
-                        "0.75741, 0.76402, 0.77861, 0.80707, 0.86106, 0.97533, 1.2692", \
-                        "1.2470, 1.2536, 1.2682, 1.2967, 1.3507, 1.4650, 1.7589");
+                    values ("0.37101, 0.37758, 0.39233, 0.42201, 0.48019, 0.60696, 0.93909", \
+                        "0.37524, 0.38176, 0.39654, 0.42627, 0.48440, 0.61119, 0.94323", \
+                        "0.38952, 0.39605, 0.41080, 0.44049, 0.49862, 0.62541, 0.95757", \
+                        "0.42917, 0.43571, 0.45044, 0.48009, 0.53822, 0.66500, 0.99709", \
+                        "0.52719, 0.53373, 0.54845, 0.57808, 0.63615, 0.76291, 1.0950", \
+                        "0.75772, 0.76426, 0.77898, 0.80861, 0.86665, 0.99334, 1.3253", \
+                        "1.2378, 1.2444, 1.2592, 1.2888, 1.3469, 1.4736, 1.8054");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.020394, 0.026733, 0.045422, 0.098776, 0.25630, 0.71810, 2.0636", \
-                        "0.020359, 0.026766, 0.045413, 0.098866, 0.25638, 0.71808, 2.0639", \
-                        "0.020397, 0.026723, 0.045417, 0.098834, 0.25638, 0.71813, 2.0639", \
-                        "0.020517, 0.026844, 0.045417, 0.098768, 0.25614, 0.71794, 2.0637", \
-                        "0.024642, 0.030158, 0.047168, 0.099183, 0.25637, 0.71810, 2.0640", \
-                        "0.035077, 0.039924, 0.053752, 0.10136, 0.25677, 0.71816, 2.0640", \
-                        "0.052326, 0.056638, 0.067505, 0.10655, 0.25735, 0.71864, 2.0638");
+                    values ("0.025973, 0.032916, 0.053068, 0.11095, 0.28345, 0.78978, 2.2645", \
+                        "0.025971, 0.032957, 0.053048, 0.11094, 0.28375, 0.78977, 2.2644", \
+                        "0.025981, 0.032938, 0.053026, 0.11099, 0.28350, 0.78979, 2.2645", \
+                        "0.025944, 0.032948, 0.052963, 0.11104, 0.28370, 0.78967, 2.2645", \
+                        "0.029064, 0.035320, 0.054325, 0.11137, 0.28352, 0.78956, 2.2645", \
+                        "0.037388, 0.042749, 0.058987, 0.11299, 0.28422, 0.78991, 2.2643", \
+                        "0.052858, 0.057613, 0.069951, 0.11672, 0.28466, 0.79043, 2.2643");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032282, 0.035813, 0.044121, 0.062420, 0.10564, 0.22398, 0.58911", \
-                        "0.032354, 0.035877, 0.044113, 0.062435, 0.10570, 0.22397, 0.58911", \
-                        "0.032371, 0.035825, 0.044055, 0.062439, 0.10570, 0.22395, 0.58908", \
-                        "0.032325, 0.035870, 0.044103, 0.062439, 0.10571, 0.22401, 0.58913", \
-                        "0.032346, 0.035888, 0.044080, 0.062445, 0.10572, 0.22398, 0.58912", \
-                        "0.032367, 0.035786, 0.044120, 0.062436, 0.10569, 0.22400, 0.58913", \
-                        "0.032434, 0.035944, 0.044177, 0.062456, 0.10573, 0.22401, 0.58915");
+                    values ("0.036685, 0.040040, 0.048482, 0.068548, 0.11899, 0.26109, 0.69613", \
+                        "0.036688, 0.040042, 0.048470, 0.068555, 0.11897, 0.26111, 0.69608", \
+                        "0.036654, 0.040045, 0.048443, 0.068556, 0.11901, 0.26099, 0.69583", \
+                        "0.036662, 0.040039, 0.048441, 0.068541, 0.11896, 0.26111, 0.69613", \
+                        "0.036627, 0.040038, 0.048433, 0.068540, 0.11899, 0.26113, 0.69612", \
+                        "0.036570, 0.040015, 0.048391, 0.068558, 0.11897, 0.26111, 0.69605", \
+                        "0.036681, 0.040139, 0.048546, 0.068574, 0.11903, 0.26115, 0.69554");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v40") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.030929, 0.032597, 0.037377, 0.050995, 0.089649, 0.20116, 0.52517", \
-                        "0.030906, 0.032573, 0.037347, 0.050947, 0.089610, 0.20113, 0.52514", \
-                        "0.030995, 0.032651, 0.037389, 0.050934, 0.089599, 0.20118, 0.52521", \
-                        "0.031881, 0.033506, 0.038188, 0.051652, 0.090323, 0.20201, 0.52614", \
-                        "0.035330, 0.036911, 0.041507, 0.054895, 0.093521, 0.20525, 0.52951", \
-                        "0.043418, 0.044909, 0.049397, 0.062655, 0.10118, 0.21291, 0.53727", \
-                        "0.061380, 0.062771, 0.067082, 0.080142, 0.11850, 0.23012, 0.55455");
+                    values ("0.027910, 0.029567, 0.034341, 0.047883, 0.086381, 0.19782, 0.52179", \
+                        "0.027866, 0.029525, 0.034292, 0.047832, 0.086341, 0.19778, 0.52175", \
+                        "0.027957, 0.029608, 0.034343, 0.047848, 0.086392, 0.19787, 0.52185", \
+                        "0.028783, 0.030407, 0.035088, 0.048538, 0.087128, 0.19871, 0.52275", \
+                        "0.031944, 0.033527, 0.038148, 0.051531, 0.090121, 0.20178, 0.52592", \
+                        "0.039099, 0.040626, 0.045155, 0.058436, 0.096956, 0.20866, 0.53292", \
+                        "0.054306, 0.055764, 0.060189, 0.073323, 0.11171, 0.22333, 0.54768");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.044775, 0.043309, 0.039061, 0.026448, -0.011149, -0.12208, -0.44593", \
-                        "0.044096, 0.042644, 0.038390, 0.025767, -0.011834, -0.12277, -0.44661", \
-                        "0.043387, 0.041919, 0.037662, 0.025032, -0.012591, -0.12353, -0.44736", \
-                        "0.042807, 0.041363, 0.037095, 0.024453, -0.013176, -0.12411, -0.44792", \
-                        "0.042415, 0.040951, 0.036677, 0.024043, -0.013607, -0.12454, -0.44838", \
-                        "0.042576, 0.041104, 0.036823, 0.024186, -0.013463, -0.12439, -0.44821", \
-                        "0.045166, 0.043692, 0.039413, 0.026778, -0.010887, -0.12180, -0.44561");
+                    values ("0.041162, 0.039695, 0.035417, 0.022770, -0.014896, -0.12589, -0.44974", \
+                        "0.040608, 0.039139, 0.034867, 0.022221, -0.015456, -0.12644, -0.45029", \
+                        "0.039965, 0.038499, 0.034216, 0.021560, -0.016125, -0.12711, -0.45095", \
+                        "0.039398, 0.037938, 0.033655, 0.020989, -0.016702, -0.12769, -0.45152", \
+                        "0.039011, 0.037544, 0.033241, 0.020574, -0.017129, -0.12811, -0.45194", \
+                        "0.039238, 0.037769, 0.033475, 0.020801, -0.016911, -0.12789, -0.45173", \
+                        "0.041429, 0.039958, 0.035655, 0.022982, -0.014732, -0.12570, -0.44952");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v40") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.061561, 0.067353, 0.082964, 0.12457, 0.23909, 0.56814, 1.5242", \
-                        "0.068073, 0.073856, 0.089434, 0.13101, 0.24559, 0.57463, 1.5307", \
-                        "0.083535, 0.089291, 0.10479, 0.14616, 0.26075, 0.58992, 1.5461", \
-                        "0.12049, 0.12617, 0.14147, 0.18260, 0.29716, 0.62665, 1.5830", \
-                        "0.19853, 0.20471, 0.22034, 0.26129, 0.37562, 0.70521, 1.6619", \
-                        "0.35332, 0.36125, 0.37900, 0.42051, 0.53453, 0.86395, 1.8208", \
-                        "0.67711, 0.68815, 0.71098, 0.75469, 0.86794, 1.1971, 2.1538");
+                    values ("0.070791, 0.077326, 0.094613, 0.13947, 0.26321, 0.61972, 1.6561", \
+                        "0.077379, 0.083905, 0.10118, 0.14601, 0.26983, 0.62631, 1.6626", \
+                        "0.092826, 0.099331, 0.11650, 0.16122, 0.28510, 0.64173, 1.6781", \
+                        "0.12964, 0.13607, 0.15304, 0.19758, 0.32161, 0.67849, 1.7151", \
+                        "0.20900, 0.21563, 0.23278, 0.27715, 0.40105, 0.75818, 1.7951", \
+                        "0.36534, 0.37304, 0.39139, 0.43611, 0.55985, 0.91699, 1.9541", \
+                        "0.68339, 0.69367, 0.71574, 0.76174, 0.88484, 1.2419, 2.2792");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.36803, 0.37470, 0.38935, 0.41787, 0.47197, 0.58633, 0.88026", \
-                        "0.37201, 0.37869, 0.39331, 0.42182, 0.47593, 0.59030, 0.88427", \
-                        "0.38645, 0.39310, 0.40769, 0.43619, 0.49027, 0.60462, 0.89867", \
-                        "0.42665, 0.43333, 0.44791, 0.47637, 0.53042, 0.64481, 0.93874", \
-                        "0.52539, 0.53206, 0.54661, 0.57508, 0.62910, 0.74344, 1.0374", \
-                        "0.75741, 0.76402, 0.77861, 0.80707, 0.86106, 0.97533, 1.2692", \
-                        "1.2470, 1.2536, 1.2682, 1.2967, 1.3507, 1.4650, 1.7589");
+                    values ("0.37101, 0.37758, 0.39233, 0.42201, 0.48019, 0.60696, 0.93909", \
+                        "0.37524, 0.38176, 0.39654, 0.42627, 0.48440, 0.61119, 0.94323", \
+                        "0.38952, 0.39605, 0.41080, 0.44049, 0.49862, 0.62541, 0.95757", \
+                        "0.42917, 0.43571, 0.45044, 0.48009, 0.53822, 0.66500, 0.99709", \
+                        "0.52719, 0.53373, 0.54845, 0.57808, 0.63615, 0.76291, 1.0950", \
+                        "0.75772, 0.76426, 0.77898, 0.80861, 0.86665, 0.99334, 1.3253", \
+                        "1.2378, 1.2444, 1.2592, 1.2888, 1.3469, 1.4736, 1.8054");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.020394, 0.026733, 0.045422, 0.098776, 0.25630, 0.71810, 2.0636", \
-                        "0.020359, 0.026766, 0.045413, 0.098866, 0.25638, 0.71808, 2.0639", \
-                        "0.020397, 0.026723, 0.045417, 0.098834, 0.25638, 0.71813, 2.0639", \
-                        "0.020517, 0.026844, 0.045417, 0.098768, 0.25614, 0.71794, 2.0637", \
-                        "0.024642, 0.030158, 0.047168, 0.099183, 0.25637, 0.71810, 2.0640", \
-                        "0.035077, 0.039924, 0.053752, 0.10136, 0.25677, 0.71816, 2.0640", \
-                        "0.052326, 0.056638, 0.067505, 0.10655, 0.25735, 0.71864, 2.0638");
+                    values ("0.025973, 0.032916, 0.053068, 0.11095, 0.28345, 0.78978, 2.2645", \
+                        "0.025971, 0.032957, 0.053048, 0.11094, 0.28375, 0.78977, 2.2644", \
+                        "0.025981, 0.032938, 0.053026, 0.11099, 0.28350, 0.78979, 2.2645", \
+                        "0.025944, 0.032948, 0.052963, 0.11104, 0.28370, 0.78967, 2.2645", \
+                        "0.029064, 0.035320, 0.054325, 0.11137, 0.28352, 0.78956, 2.2645", \
+                        "0.037388, 0.042749, 0.058987, 0.11299, 0.28422, 0.78991, 2.2643", \
+                        "0.052858, 0.057613, 0.069951, 0.11672, 0.28466, 0.79043, 2.2643");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032282, 0.035813, 0.044121, 0.062420, 0.10564, 0.22398, 0.58911", \
-                        "0.032354, 0.035877, 0.044113, 0.062435, 0.10570, 0.22397, 0.58911", \
-                        "0.032371, 0.035825, 0.044055, 0.062439, 0.10570, 0.22395, 0.58908", \
-                        "0.032325, 0.035870, 0.044103, 0.062439, 0.10571, 0.22401, 0.58913", \
-                        "0.032346, 0.035888, 0.044080, 0.062445, 0.10572, 0.22398, 0.58912", \
-                        "0.032367, 0.035786, 0.044120, 0.062436, 0.10569, 0.22400, 0.58913", \
-                        "0.032434, 0.035944, 0.044177, 0.062456, 0.10573, 0.22401, 0.58915");
+                    values ("0.036685, 0.040040, 0.048482, 0.068548, 0.11899, 0.26109, 0.69613", \
+                        "0.036688, 0.040042, 0.048470, 0.068555, 0.11897, 0.26111, 0.69608", \
+                        "0.036654, 0.040045, 0.048443, 0.068556, 0.11901, 0.26099, 0.69583", \
+                        "0.036662, 0.040039, 0.048441, 0.068541, 0.11896, 0.26111, 0.69613", \
+                        "0.036627, 0.040038, 0.048433, 0.068540, 0.11899, 0.26113, 0.69612", \
+                        "0.036570, 0.040015, 0.048391, 0.068558, 0.11897, 0.26111, 0.69605", \
+                        "0.036681, 0.040139, 0.048546, 0.068574, 0.11903, 0.26115, 0.69554");
                 }
             }
         }

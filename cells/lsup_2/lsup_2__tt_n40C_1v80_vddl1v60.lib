@@ -52,7 +52,7 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v60") {
     }
     cell ("gatelabs__lsup_2") {
         area : 47.546;
-        cell_leakage_power : 0.025724;
+        cell_leakage_power : 0.025725;
         leakage_power () {
             value : 0.028087;
             when : "!A";
@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0045770;
-            rise_capacitance : 0.0045731;
-            fall_capacitance : 0.0045809;
+            capacitance : 0.0046177;
+            rise_capacitance : 0.0046178;
+            fall_capacitance : 0.0046176;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v60") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.22070;
+            max_capacitance : 0.19675;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.049578, 0.055213, 0.070607, 0.11188, 0.22613, 0.55495, 1.5110", \
-                        "0.055431, 0.061055, 0.076359, 0.11758, 0.23187, 0.56078, 1.5168", \
-                        "0.069276, 0.074801, 0.089932, 0.13100, 0.24546, 0.57460, 1.5307", \
-                        "0.098980, 0.10454, 0.11956, 0.16040, 0.27487, 0.60431, 1.5607", \
-                        "0.15234, 0.15836, 0.17385, 0.21482, 0.32917, 0.65875, 1.6154", \
-                        "0.25141, 0.25899, 0.27624, 0.31759, 0.43171, 0.76132, 1.7181", \
-                        "0.44918, 0.45966, 0.48166, 0.52483, 0.63827, 0.96752, 1.9245");
+                    values ("0.058311, 0.064724, 0.081756, 0.12626, 0.24976, 0.60612, 1.6424", \
+                        "0.064165, 0.070557, 0.087563, 0.13205, 0.25559, 0.61199, 1.6483", \
+                        "0.077969, 0.084258, 0.10107, 0.14551, 0.26929, 0.62585, 1.6622", \
+                        "0.10796, 0.11425, 0.13094, 0.17526, 0.29925, 0.65611, 1.6926", \
+                        "0.16268, 0.16926, 0.18634, 0.23081, 0.35479, 0.71186, 1.7488", \
+                        "0.26408, 0.27159, 0.28965, 0.33431, 0.45819, 0.81550, 1.8526", \
+                        "0.45900, 0.46891, 0.49016, 0.53584, 0.65906, 1.0162, 2.0537");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.29856, 0.30525, 0.31989, 0.34841, 0.40252, 0.51686, 0.81089", \
-                        "0.30134, 0.30797, 0.32263, 0.35115, 0.40524, 0.51959, 0.81366", \
-                        "0.31433, 0.32095, 0.33556, 0.36404, 0.41808, 0.53245, 0.82651", \
-                        "0.35108, 0.35772, 0.37230, 0.40078, 0.45482, 0.56914, 0.86323", \
-                        "0.44021, 0.44684, 0.46143, 0.48988, 0.54391, 0.65826, 0.95227", \
-                        "0.62145, 0.62804, 0.64261, 0.67105, 0.72505, 0.83935, 1.1334", \
-                        "0.96124, 0.96793, 0.98251, 1.0111, 1.0652, 1.1798, 1.4741");
+                    values ("0.30729, 0.31388, 0.32867, 0.35838, 0.41653, 0.54331, 0.87543", \
+                        "0.31011, 0.31669, 0.33147, 0.36118, 0.41934, 0.54614, 0.87815", \
+                        "0.32258, 0.32909, 0.34384, 0.37351, 0.43163, 0.55843, 0.89057", \
+                        "0.35858, 0.36511, 0.37984, 0.40948, 0.46757, 0.59434, 0.92645", \
+                        "0.44677, 0.45328, 0.46802, 0.49764, 0.55572, 0.68249, 1.0146", \
+                        "0.62389, 0.63044, 0.64513, 0.67471, 0.73275, 0.85949, 1.1916", \
+                        "0.95545, 0.96201, 0.97682, 1.0065, 1.0647, 1.1918, 1.5243");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018891, 0.025470, 0.044394, 0.098162, 0.25592, 0.71791, 2.0637", \
-                        "0.018974, 0.025476, 0.044381, 0.098207, 0.25600, 0.71802, 2.0637", \
-                        "0.018913, 0.025475, 0.044351, 0.098252, 0.25594, 0.71795, 2.0636", \
-                        "0.019882, 0.026133, 0.044614, 0.098225, 0.25596, 0.71788, 2.0638", \
-                        "0.023590, 0.029287, 0.046615, 0.098990, 0.25621, 0.71806, 2.0638", \
-                        "0.033026, 0.037839, 0.052368, 0.10086, 0.25673, 0.71832, 2.0638", \
-                        "0.049368, 0.053950, 0.064939, 0.10553, 0.25726, 0.71892, 2.0642");
+                    values ("0.024681, 0.031733, 0.052087, 0.11055, 0.28341, 0.78968, 2.2644", \
+                        "0.024657, 0.031737, 0.052061, 0.11055, 0.28329, 0.78964, 2.2644", \
+                        "0.024627, 0.031707, 0.052060, 0.11057, 0.28344, 0.78965, 2.2642", \
+                        "0.025312, 0.032170, 0.052159, 0.11057, 0.28353, 0.78956, 2.2641", \
+                        "0.028177, 0.034727, 0.053908, 0.11136, 0.28374, 0.78971, 2.2643", \
+                        "0.035809, 0.041284, 0.058038, 0.11273, 0.28448, 0.79001, 2.2645", \
+                        "0.050045, 0.054694, 0.067650, 0.11582, 0.28467, 0.79066, 2.2648");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032265, 0.035883, 0.044104, 0.062378, 0.10562, 0.22396, 0.58907", \
-                        "0.032298, 0.035821, 0.044099, 0.062385, 0.10565, 0.22395, 0.58914", \
-                        "0.032309, 0.035776, 0.044101, 0.062404, 0.10569, 0.22394, 0.58916", \
-                        "0.032364, 0.035824, 0.044066, 0.062416, 0.10567, 0.22398, 0.58913", \
-                        "0.032394, 0.035783, 0.044106, 0.062425, 0.10569, 0.22396, 0.58909", \
-                        "0.032368, 0.035840, 0.044077, 0.062436, 0.10565, 0.22395, 0.58906", \
-                        "0.032455, 0.035976, 0.044244, 0.062649, 0.10601, 0.22455, 0.58946");
+                    values ("0.036635, 0.040061, 0.048489, 0.068522, 0.11898, 0.26115, 0.69615", \
+                        "0.036555, 0.040028, 0.048488, 0.068545, 0.11895, 0.26115, 0.69602", \
+                        "0.036680, 0.040023, 0.048422, 0.068564, 0.11900, 0.26112, 0.69615", \
+                        "0.036681, 0.040031, 0.048440, 0.068561, 0.11903, 0.26115, 0.69614", \
+                        "0.036639, 0.039983, 0.048435, 0.068533, 0.11895, 0.26114, 0.69556", \
+                        "0.036538, 0.039947, 0.048403, 0.068480, 0.11899, 0.26113, 0.69615", \
+                        "0.036721, 0.040211, 0.048677, 0.068818, 0.11934, 0.26181, 0.69603");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v60") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.029848, 0.031559, 0.036408, 0.050029, 0.088609, 0.20005, 0.52404", \
-                        "0.029845, 0.031550, 0.036370, 0.049968, 0.088559, 0.20003, 0.52402", \
-                        "0.029889, 0.031560, 0.036316, 0.049867, 0.088528, 0.20009, 0.52410", \
-                        "0.030862, 0.032505, 0.037201, 0.050695, 0.089370, 0.20104, 0.52515", \
-                        "0.033788, 0.035372, 0.039995, 0.053397, 0.092034, 0.20377, 0.52801", \
-                        "0.040751, 0.042262, 0.046770, 0.060051, 0.098595, 0.21032, 0.53467", \
-                        "0.056572, 0.057973, 0.062319, 0.075412, 0.11382, 0.22544, 0.54988");
+                    values ("0.026884, 0.028578, 0.033391, 0.046901, 0.085333, 0.19671, 0.52067", \
+                        "0.026853, 0.028541, 0.033335, 0.046844, 0.085293, 0.19669, 0.52064", \
+                        "0.026938, 0.028596, 0.033337, 0.046837, 0.085359, 0.19681, 0.52079", \
+                        "0.027862, 0.029495, 0.034190, 0.047660, 0.086251, 0.19781, 0.52184", \
+                        "0.030568, 0.032157, 0.036795, 0.050184, 0.088775, 0.20044, 0.52456", \
+                        "0.036838, 0.038371, 0.042918, 0.056217, 0.094748, 0.20644, 0.53068", \
+                        "0.050376, 0.051849, 0.056290, 0.069449, 0.10787, 0.21948, 0.54385");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.046111, 0.044662, 0.040407, 0.027790, -0.0098126, -0.12077, -0.44461", \
-                        "0.045193, 0.043728, 0.039470, 0.026853, -0.010765, -0.12172, -0.44550", \
-                        "0.044363, 0.042893, 0.038621, 0.025983, -0.011632, -0.12258, -0.44642", \
-                        "0.043749, 0.042291, 0.038019, 0.025377, -0.012273, -0.12321, -0.44704", \
-                        "0.043556, 0.042085, 0.037810, 0.025183, -0.012469, -0.12341, -0.44723", \
-                        "0.044551, 0.043092, 0.038819, 0.026172, -0.011485, -0.12242, -0.44624", \
-                        "0.046797, 0.045337, 0.041059, 0.028413, -0.0092444, -0.12019, -0.44400");
+                    values ("0.042782, 0.041322, 0.037044, 0.024396, -0.013285, -0.12428, -0.44813", \
+                        "0.042001, 0.040540, 0.036263, 0.023612, -0.014078, -0.12507, -0.44891", \
+                        "0.041216, 0.039745, 0.035457, 0.022797, -0.014901, -0.12590, -0.44973", \
+                        "0.040594, 0.039127, 0.034834, 0.022167, -0.015538, -0.12653, -0.45037", \
+                        "0.040437, 0.038967, 0.034679, 0.022007, -0.015707, -0.12669, -0.45052", \
+                        "0.041265, 0.039805, 0.035512, 0.022836, -0.014883, -0.12587, -0.44970", \
+                        "0.043153, 0.041682, 0.037394, 0.024711, -0.013008, -0.12400, -0.44781");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v60") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.049578, 0.055213, 0.070607, 0.11188, 0.22613, 0.55495, 1.5110", \
-                        "0.055431, 0.061055, 0.076359, 0.11758, 0.23187, 0.56078, 1.5168", \
-                        "0.069276, 0.074801, 0.089932, 0.13100, 0.24546, 0.57460, 1.5307", \
-                        "0.098980, 0.10454, 0.11956, 0.16040, 0.27487, 0.60431, 1.5607", \
-                        "0.15234, 0.15836, 0.17385, 0.21482, 0.32917, 0.65875, 1.6154", \
-                        "0.25141, 0.25899, 0.27624, 0.31759, 0.43171, 0.76132, 1.7181", \
-                        "0.44918, 0.45966, 0.48166, 0.52483, 0.63827, 0.96752, 1.9245");
+                    values ("0.058311, 0.064724, 0.081756, 0.12626, 0.24976, 0.60612, 1.6424", \
+                        "0.064165, 0.070557, 0.087563, 0.13205, 0.25559, 0.61199, 1.6483", \
+                        "0.077969, 0.084258, 0.10107, 0.14551, 0.26929, 0.62585, 1.6622", \
+                        "0.10796, 0.11425, 0.13094, 0.17526, 0.29925, 0.65611, 1.6926", \
+                        "0.16268, 0.16926, 0.18634, 0.23081, 0.35479, 0.71186, 1.7488", \
+                        "0.26408, 0.27159, 0.28965, 0.33431, 0.45819, 0.81550, 1.8526", \
+                        "0.45900, 0.46891, 0.49016, 0.53584, 0.65906, 1.0162, 2.0537");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.29856, 0.30525, 0.31989, 0.34841, 0.40252, 0.51686, 0.81089", \
-                        "0.30134, 0.30797, 0.32263, 0.35115, 0.40524, 0.51959, 0.81366", \
-                        "0.31433, 0.32095, 0.33556, 0.36404, 0.41808, 0.53245, 0.82651", \
-                        "0.35108, 0.35772, 0.37230, 0.40078, 0.45482, 0.56914, 0.86323", \
-                        "0.44021, 0.44684, 0.46143, 0.48988, 0.54391, 0.65826, 0.95227", \
-                        "0.62145, 0.62804, 0.64261, 0.67105, 0.72505, 0.83935, 1.1334", \
-                        "0.96124, 0.96793, 0.98251, 1.0111, 1.0652, 1.1798, 1.4741");
+                    values ("0.30729, 0.31388, 0.32867, 0.35838, 0.41653, 0.54331, 0.87543", \
+                        "0.31011, 0.31669, 0.33147, 0.36118, 0.41934, 0.54614, 0.87815", \
+                        "0.32258, 0.32909, 0.34384, 0.37351, 0.43163, 0.55843, 0.89057", \
+                        "0.35858, 0.36511, 0.37984, 0.40948, 0.46757, 0.59434, 0.92645", \
+                        "0.44677, 0.45328, 0.46802, 0.49764, 0.55572, 0.68249, 1.0146", \
+                        "0.62389, 0.63044, 0.64513, 0.67471, 0.73275, 0.85949, 1.1916", \
+                        "0.95545, 0.96201, 0.97682, 1.0065, 1.0647, 1.1918, 1.5243");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018891, 0.025470, 0.044394, 0.098162, 0.25592, 0.71791, 2.0637", \
-                        "0.018974, 0.025476, 0.044381, 0.098207, 0.25600, 0.71802, 2.0637", \
-                        "0.018913, 0.025475, 0.044351, 0.098252, 0.25594, 0.71795, 2.0636", \
-                        "0.019882, 0.026133, 0.044614, 0.098225, 0.25596, 0.71788, 2.0638", \
-                        "0.023590, 0.029287, 0.046615, 0.098990, 0.25621, 0.71806, 2.0638", \
-                        "0.033026, 0.037839, 0.052368, 0.10086, 0.25673, 0.71832, 2.0638", \
-                        "0.049368, 0.053950, 0.064939, 0.10553, 0.25726, 0.71892, 2.0642");
+                    values ("0.024681, 0.031733, 0.052087, 0.11055, 0.28341, 0.78968, 2.2644", \
+                        "0.024657, 0.031737, 0.052061, 0.11055, 0.28329, 0.78964, 2.2644", \
+                        "0.024627, 0.031707, 0.052060, 0.11057, 0.28344, 0.78965, 2.2642", \
+                        "0.025312, 0.032170, 0.052159, 0.11057, 0.28353, 0.78956, 2.2641", \
+                        "0.028177, 0.034727, 0.053908, 0.11136, 0.28374, 0.78971, 2.2643", \
+                        "0.035809, 0.041284, 0.058038, 0.11273, 0.28448, 0.79001, 2.2645", \
+                        "0.050045, 0.054694, 0.067650, 0.11582, 0.28467, 0.79066, 2.2648");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032265, 0.035883, 0.044104, 0.062378, 0.10562, 0.22396, 0.58907", \
-                        "0.032298, 0.035821, 0.044099, 0.062385, 0.10565, 0.22395, 0.58914", \
-                        "0.032309, 0.035776, 0.044101, 0.062404, 0.10569, 0.22394, 0.58916", \
-                        "0.032364, 0.035824, 0.044066, 0.062416, 0.10567, 0.22398, 0.58913", \
-                        "0.032394, 0.035783, 0.044106, 0.062425, 0.10569, 0.22396, 0.58909", \
-                        "0.032368, 0.035840, 0.044077, 0.062436, 0.10565, 0.22395, 0.58906", \
-                        "0.032455, 0.035976, 0.044244, 0.062649, 0.10601, 0.22455, 0.58946");
+                    values ("0.036635, 0.040061, 0.048489, 0.068522, 0.11898, 0.26115, 0.69615", \
+                        "0.036555, 0.040028, 0.048488, 0.068545, 0.11895, 0.26115, 0.69602", \
+                        "0.036680, 0.040023, 0.048422, 0.068564, 0.11900, 0.26112, 0.69615", \
+                        "0.036681, 0.040031, 0.048440, 0.068561, 0.11903, 0.26115, 0.69614", \
+                        "0.036639, 0.039983, 0.048435, 0.068533, 0.11895, 0.26114, 0.69556", \
+                        "0.036538, 0.039947, 0.048403, 0.068480, 0.11899, 0.26113, 0.69615", \
+                        "0.036721, 0.040211, 0.048677, 0.068818, 0.11934, 0.26181, 0.69603");
                 }
             }
         }

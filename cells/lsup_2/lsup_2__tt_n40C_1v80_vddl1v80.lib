@@ -84,9 +84,9 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0046501;
-            rise_capacitance : 0.0046491;
-            fall_capacitance : 0.0046511;
+            capacitance : 0.0046928;
+            rise_capacitance : 0.0046930;
+            fall_capacitance : 0.0046926;
             max_transition : 1.5000;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v80") {
         pin ("X") {
             direction : "output";
             function : "A";
-            max_capacitance : 0.22071;
+            max_capacitance : 0.19676;
             max_transition : 1.5000;
             power_down_function : "(!VDDL + !VPWR + VGND)";
             related_power_pin : "VPWR";
@@ -109,46 +109,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.043435, 0.049041, 0.064325, 0.10537, 0.21939, 0.54810, 1.5040", \
-                        "0.048699, 0.054245, 0.069391, 0.11041, 0.22458, 0.55339, 1.5094", \
-                        "0.060726, 0.066162, 0.081134, 0.12205, 0.23645, 0.56555, 1.5216", \
-                        "0.082145, 0.087674, 0.10271, 0.14346, 0.25786, 0.58728, 1.5436", \
-                        "0.11616, 0.12206, 0.13744, 0.17838, 0.29284, 0.62237, 1.5790", \
-                        "0.17159, 0.17893, 0.19582, 0.23706, 0.35124, 0.68097, 1.6377", \
-                        "0.27032, 0.28053, 0.30165, 0.34445, 0.45798, 0.78733, 1.7444");
+                    values ("0.052225, 0.058588, 0.075485, 0.11972, 0.24306, 0.59934, 1.6357", \
+                        "0.057455, 0.063778, 0.080586, 0.12486, 0.24831, 0.60463, 1.6409", \
+                        "0.069359, 0.075593, 0.092269, 0.13657, 0.26030, 0.61676, 1.6532", \
+                        "0.091079, 0.097386, 0.11417, 0.15840, 0.28231, 0.63913, 1.6757", \
+                        "0.12632, 0.13284, 0.14986, 0.19435, 0.31851, 0.67551, 1.7124", \
+                        "0.18454, 0.19189, 0.20978, 0.25438, 0.37831, 0.73585, 1.7728", \
+                        "0.28337, 0.29286, 0.31352, 0.35894, 0.48224, 0.83955, 1.8771");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.27129, 0.27797, 0.29263, 0.32118, 0.37526, 0.48964, 0.78369", \
-                        "0.27285, 0.27947, 0.29409, 0.32261, 0.37669, 0.49105, 0.78511", \
-                        "0.28418, 0.29083, 0.30540, 0.33387, 0.38790, 0.50224, 0.79633", \
-                        "0.31725, 0.32389, 0.33846, 0.36690, 0.42094, 0.53528, 0.82928", \
-                        "0.38893, 0.39556, 0.41012, 0.43858, 0.49260, 0.60696, 0.90103", \
-                        "0.51735, 0.52403, 0.53875, 0.56731, 0.62140, 0.73579, 1.0299", \
-                        "0.74489, 0.75156, 0.76616, 0.79469, 0.84885, 0.96348, 1.2583");
+                    values ("0.28234, 0.28896, 0.30377, 0.33350, 0.39165, 0.51842, 0.85043", \
+                        "0.28374, 0.29030, 0.30510, 0.33482, 0.39298, 0.51975, 0.85179", \
+                        "0.29435, 0.30085, 0.31561, 0.34526, 0.40337, 0.53016, 0.86219", \
+                        "0.32661, 0.33316, 0.34790, 0.37753, 0.43560, 0.56239, 0.89442", \
+                        "0.39654, 0.40308, 0.41780, 0.44742, 0.50548, 0.63228, 0.96432", \
+                        "0.52168, 0.52829, 0.54313, 0.57284, 0.63095, 0.75770, 1.0898", \
+                        "0.74243, 0.74900, 0.76381, 0.79353, 0.85179, 0.97897, 1.3121");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018301, 0.024918, 0.043922, 0.097931, 0.25594, 0.71791, 2.0637", \
-                        "0.018391, 0.024932, 0.043939, 0.097963, 0.25581, 0.71784, 2.0637", \
-                        "0.018452, 0.024940, 0.043881, 0.097886, 0.25596, 0.71779, 2.0638", \
-                        "0.019640, 0.025907, 0.044451, 0.097975, 0.25596, 0.71779, 2.0637", \
-                        "0.022692, 0.028521, 0.046151, 0.098919, 0.25611, 0.71786, 2.0635", \
-                        "0.031206, 0.036096, 0.051142, 0.10045, 0.25667, 0.71816, 2.0639", \
-                        "0.047343, 0.051694, 0.062952, 0.10457, 0.25727, 0.71851, 2.0643");
+                    values ("0.024057, 0.031167, 0.051601, 0.11034, 0.28333, 0.78961, 2.2644", \
+                        "0.024056, 0.031217, 0.051632, 0.11034, 0.28347, 0.78961, 2.2642", \
+                        "0.024122, 0.031159, 0.051585, 0.11031, 0.28350, 0.78939, 2.2640", \
+                        "0.025135, 0.032175, 0.052122, 0.11028, 0.28348, 0.78941, 2.2643", \
+                        "0.027631, 0.034268, 0.053657, 0.11139, 0.28376, 0.78952, 2.2644", \
+                        "0.034586, 0.040172, 0.057309, 0.11244, 0.28420, 0.78995, 2.2643", \
+                        "0.047880, 0.052418, 0.066094, 0.11528, 0.28459, 0.79049, 2.2649");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032312, 0.035849, 0.044093, 0.062410, 0.10569, 0.22399, 0.58911", \
-                        "0.032383, 0.035846, 0.044070, 0.062355, 0.10564, 0.22400, 0.58914", \
-                        "0.032283, 0.035866, 0.044063, 0.062418, 0.10569, 0.22397, 0.58913", \
-                        "0.032343, 0.035848, 0.044069, 0.062408, 0.10569, 0.22396, 0.58914", \
-                        "0.032327, 0.035841, 0.044063, 0.062416, 0.10565, 0.22394, 0.58914", \
-                        "0.032653, 0.036145, 0.044483, 0.062738, 0.10589, 0.22402, 0.58915", \
-                        "0.032498, 0.036005, 0.044269, 0.062662, 0.10604, 0.22467, 0.59006");
+                    values ("0.036599, 0.040042, 0.048486, 0.068557, 0.11898, 0.26115, 0.69591", \
+                        "0.036586, 0.040056, 0.048462, 0.068549, 0.11900, 0.26114, 0.69587", \
+                        "0.036691, 0.040066, 0.048451, 0.068548, 0.11901, 0.26112, 0.69605", \
+                        "0.036553, 0.040040, 0.048473, 0.068551, 0.11899, 0.26113, 0.69605", \
+                        "0.036580, 0.040007, 0.048417, 0.068541, 0.11901, 0.26115, 0.69602", \
+                        "0.036942, 0.040425, 0.048821, 0.068802, 0.11910, 0.26112, 0.69614", \
+                        "0.036878, 0.040230, 0.048716, 0.068861, 0.11949, 0.26196, 0.69702");
                 }
             }
             internal_power () {
@@ -156,24 +156,24 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v80") {
                 rise_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.029237, 0.030978, 0.035850, 0.049449, 0.087968, 0.19938, 0.52333", \
-                        "0.029203, 0.030920, 0.035746, 0.049332, 0.087897, 0.19934, 0.52333", \
-                        "0.029147, 0.030817, 0.035598, 0.049153, 0.087806, 0.19934, 0.52340", \
-                        "0.029907, 0.031558, 0.036264, 0.049768, 0.088443, 0.20009, 0.52419", \
-                        "0.032398, 0.033999, 0.038641, 0.052062, 0.090714, 0.20242, 0.52665", \
-                        "0.038505, 0.040034, 0.044572, 0.057869, 0.096424, 0.20817, 0.53250", \
-                        "0.052683, 0.054094, 0.058458, 0.071598, 0.11001, 0.22168, 0.54609");
+                    values ("0.026287, 0.028001, 0.032824, 0.046297, 0.084677, 0.19604, 0.51998", \
+                        "0.026232, 0.027926, 0.032721, 0.046205, 0.084620, 0.19600, 0.51995", \
+                        "0.026235, 0.027898, 0.032650, 0.046154, 0.084663, 0.19611, 0.52008", \
+                        "0.026983, 0.028623, 0.033323, 0.046801, 0.085380, 0.19692, 0.52095", \
+                        "0.029292, 0.030895, 0.035543, 0.048949, 0.087556, 0.19919, 0.52329", \
+                        "0.034888, 0.036435, 0.040995, 0.054307, 0.092858, 0.20454, 0.52877", \
+                        "0.047270, 0.048755, 0.053209, 0.066399, 0.10484, 0.21649, 0.54082");
                 }
                 fall_power ("energy_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.048963, 0.047509, 0.043250, 0.030657, -0.0069568, -0.11792, -0.44175", \
-                        "0.047796, 0.046330, 0.042067, 0.029455, -0.0081756, -0.11913, -0.44298", \
-                        "0.046855, 0.045391, 0.041122, 0.028491, -0.0091512, -0.12011, -0.44399", \
-                        "0.046224, 0.044767, 0.040497, 0.027855, -0.0097988, -0.12075, -0.44457", \
-                        "0.046396, 0.044930, 0.040662, 0.028019, -0.0096319, -0.12058, -0.44439", \
-                        "0.047232, 0.045767, 0.041490, 0.028853, -0.0088200, -0.11976, -0.44357", \
-                        "0.049356, 0.047887, 0.043612, 0.030958, -0.0067164, -0.11767, -0.44147");
+                    values ("0.045704, 0.044253, 0.039982, 0.027340, -0.010344, -0.12134, -0.44518", \
+                        "0.044707, 0.043239, 0.038965, 0.026315, -0.011374, -0.12237, -0.44621", \
+                        "0.043775, 0.042305, 0.038019, 0.025356, -0.012345, -0.12334, -0.44718", \
+                        "0.043140, 0.041670, 0.037384, 0.024711, -0.013002, -0.12400, -0.44783", \
+                        "0.043265, 0.041798, 0.037509, 0.024836, -0.012877, -0.12387, -0.44770", \
+                        "0.043944, 0.042477, 0.038183, 0.025509, -0.012224, -0.12321, -0.44702", \
+                        "0.045728, 0.044247, 0.039958, 0.027267, -0.010462, -0.12145, -0.44527");
                 }
             }
             timing () {
@@ -185,46 +185,46 @@ library ("gatelabs__lsup_2__tt_n40C_1v80_vddl1v80") {
                 cell_rise ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.043435, 0.049041, 0.064325, 0.10537, 0.21939, 0.54810, 1.5040", \
-                        "0.048699, 0.054245, 0.069391, 0.11041, 0.22458, 0.55339, 1.5094", \
-                        "0.060726, 0.066162, 0.081134, 0.12205, 0.23645, 0.56555, 1.5216", \
-                        "0.082145, 0.087674, 0.10271, 0.14346, 0.25786, 0.58728, 1.5436", \
-                        "0.11616, 0.12206, 0.13744, 0.17838, 0.29284, 0.62237, 1.5790", \
-                        "0.17159, 0.17893, 0.19582, 0.23706, 0.35124, 0.68097, 1.6377", \
-                        "0.27032, 0.28053, 0.30165, 0.34445, 0.45798, 0.78733, 1.7444");
+                    values ("0.052225, 0.058588, 0.075485, 0.11972, 0.24306, 0.59934, 1.6357", \
+                        "0.057455, 0.063778, 0.080586, 0.12486, 0.24831, 0.60463, 1.6409", \
+                        "0.069359, 0.075593, 0.092269, 0.13657, 0.26030, 0.61676, 1.6532", \
+                        "0.091079, 0.097386, 0.11417, 0.15840, 0.28231, 0.63913, 1.6757", \
+                        "0.12632, 0.13284, 0.14986, 0.19435, 0.31851, 0.67551, 1.7124", \
+                        "0.18454, 0.19189, 0.20978, 0.25438, 0.37831, 0.73585, 1.7728", \
+                        "0.28337, 0.29286, 0.31352, 0.35894, 0.48224, 0.83955, 1.8771");
                 }
                 cell_fall ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.27129, 0.27797, 0.29263, 0.32118, 0.37526, 0.48964, 0.78369", \
-                        "0.27285, 0.27947, 0.29409, 0.32261, 0.37669, 0.49105, 0.78511", \
-                        "0.28418, 0.29083, 0.30540, 0.33387, 0.38790, 0.50224, 0.79633", \
-                        "0.31725, 0.32389, 0.33846, 0.36690, 0.42094, 0.53528, 0.82928", \
-                        "0.38893, 0.39556, 0.41012, 0.43858, 0.49260, 0.60696, 0.90103", \
-                        "0.51735, 0.52403, 0.53875, 0.56731, 0.62140, 0.73579, 1.0299", \
-                        "0.74489, 0.75156, 0.76616, 0.79469, 0.84885, 0.96348, 1.2583");
+                    values ("0.28234, 0.28896, 0.30377, 0.33350, 0.39165, 0.51842, 0.85043", \
+                        "0.28374, 0.29030, 0.30510, 0.33482, 0.39298, 0.51975, 0.85179", \
+                        "0.29435, 0.30085, 0.31561, 0.34526, 0.40337, 0.53016, 0.86219", \
+                        "0.32661, 0.33316, 0.34790, 0.37753, 0.43560, 0.56239, 0.89442", \
+                        "0.39654, 0.40308, 0.41780, 0.44742, 0.50548, 0.63228, 0.96432", \
+                        "0.52168, 0.52829, 0.54313, 0.57284, 0.63095, 0.75770, 1.0898", \
+                        "0.74243, 0.74900, 0.76381, 0.79353, 0.85179, 0.97897, 1.3121");
                 }
                 rise_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.018301, 0.024918, 0.043922, 0.097931, 0.25594, 0.71791, 2.0637", \
-                        "0.018391, 0.024932, 0.043939, 0.097963, 0.25581, 0.71784, 2.0637", \
-                        "0.018452, 0.024940, 0.043881, 0.097886, 0.25596, 0.71779, 2.0638", \
-                        "0.019640, 0.025907, 0.044451, 0.097975, 0.25596, 0.71779, 2.0637", \
-                        "0.022692, 0.028521, 0.046151, 0.098919, 0.25611, 0.71786, 2.0635", \
-                        "0.031206, 0.036096, 0.051142, 0.10045, 0.25667, 0.71816, 2.0639", \
-                        "0.047343, 0.051694, 0.062952, 0.10457, 0.25727, 0.71851, 2.0643");
+                    values ("0.024057, 0.031167, 0.051601, 0.11034, 0.28333, 0.78961, 2.2644", \
+                        "0.024056, 0.031217, 0.051632, 0.11034, 0.28347, 0.78961, 2.2642", \
+                        "0.024122, 0.031159, 0.051585, 0.11031, 0.28350, 0.78939, 2.2640", \
+                        "0.025135, 0.032175, 0.052122, 0.11028, 0.28348, 0.78941, 2.2643", \
+                        "0.027631, 0.034268, 0.053657, 0.11139, 0.28376, 0.78952, 2.2644", \
+                        "0.034586, 0.040172, 0.057309, 0.11244, 0.28420, 0.78995, 2.2643", \
+                        "0.047880, 0.052418, 0.066094, 0.11528, 0.28459, 0.79049, 2.2649");
                 }
                 fall_transition ("delay_template_7x7") {
                     index_1 ("0.010000, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5000");
                     index_2 ("0.00050000, 0.0014558, 0.0042384, 0.012340, 0.035928, 0.10461, 0.30456");
-                    values ("0.032312, 0.035849, 0.044093, 0.062410, 0.10569, 0.22399, 0.58911", \
-                        "0.032383, 0.035846, 0.044070, 0.062355, 0.10564, 0.22400, 0.58914", \
-                        "0.032283, 0.035866, 0.044063, 0.062418, 0.10569, 0.22397, 0.58913", \
-                        "0.032343, 0.035848, 0.044069, 0.062408, 0.10569, 0.22396, 0.58914", \
-                        "0.032327, 0.035841, 0.044063, 0.062416, 0.10565, 0.22394, 0.58914", \
-                        "0.032653, 0.036145, 0.044483, 0.062738, 0.10589, 0.22402, 0.58915", \
-                        "0.032498, 0.036005, 0.044269, 0.062662, 0.10604, 0.22467, 0.59006");
+                    values ("0.036599, 0.040042, 0.048486, 0.068557, 0.11898, 0.26115, 0.69591", \
+                        "0.036586, 0.040056, 0.048462, 0.068549, 0.11900, 0.26114, 0.69587", \
+                        "0.036691, 0.040066, 0.048451, 0.068548, 0.11901, 0.26112, 0.69605", \
+                        "0.036553, 0.040040, 0.048473, 0.068551, 0.11899, 0.26113, 0.69605", \
+                        "0.036580, 0.040007, 0.048417, 0.068541, 0.11901, 0.26115, 0.69602", \
+                        "0.036942, 0.040425, 0.048821, 0.068802, 0.11910, 0.26112, 0.69614", \
+                        "0.036878, 0.040230, 0.048716, 0.068861, 0.11949, 0.26196, 0.69702");
                 }
             }
         }

@@ -65,7 +65,7 @@ library ("gatelabs__tg_1__ff_027C_1v95") {
             when : "A&!EN";
         }
         leakage_power () {
-            value : 0.000000081185;
+            value : -0.000000010994;
             when : "A&EN";
         }
         pg_pin ("VPWR") {
@@ -90,27 +90,27 @@ library ("gatelabs__tg_1__ff_027C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0034293;
-            rise_capacitance : 0.0034293;
-            fall_capacitance : 0.0034294;
+            capacitance : 0.0042510;
+            rise_capacitance : 0.0042503;
+            fall_capacitance : 0.0042517;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN") {
             direction : "input";
-            capacitance : 0.00085204;
-            rise_capacitance : 0.00087771;
-            fall_capacitance : 0.00082637;
+            capacitance : 0.00096072;
+            rise_capacitance : 0.00098717;
+            fall_capacitance : 0.00093428;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.0010391;
-            rise_capacitance : 0.0010108;
-            fall_capacitance : 0.0010675;
+            capacitance : 0.0012436;
+            rise_capacitance : 0.0012157;
+            fall_capacitance : 0.0012715;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

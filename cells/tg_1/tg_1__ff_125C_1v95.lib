@@ -65,7 +65,7 @@ library ("gatelabs__tg_1__ff_125C_1v95") {
             when : "A&!EN";
         }
         leakage_power () {
-            value : 0.000000013531;
+            value : 0.000000027907;
             when : "A&EN";
         }
         pg_pin ("VPWR") {
@@ -90,27 +90,27 @@ library ("gatelabs__tg_1__ff_125C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0035339;
-            rise_capacitance : 0.0035337;
-            fall_capacitance : 0.0035342;
+            capacitance : 0.0043552;
+            rise_capacitance : 0.0043550;
+            fall_capacitance : 0.0043553;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN") {
             direction : "input";
-            capacitance : 0.00083529;
-            rise_capacitance : 0.00083933;
-            fall_capacitance : 0.00083125;
+            capacitance : 0.00094439;
+            rise_capacitance : 0.00094880;
+            fall_capacitance : 0.00093997;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.0010572;
-            rise_capacitance : 0.0010521;
-            fall_capacitance : 0.0010624;
+            capacitance : 0.0012615;
+            rise_capacitance : 0.0012575;
+            fall_capacitance : 0.0012654;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -61,11 +61,11 @@ library ("gatelabs__tg_1__ff_n40C_1v95") {
             when : "!A&EN";
         }
         leakage_power () {
-            value : 0.0019013;
+            value : 0.0019014;
             when : "A&!EN";
         }
         leakage_power () {
-            value : 0.000000013531;
+            value : 0.000000043975;
             when : "A&EN";
         }
         pg_pin ("VPWR") {
@@ -90,27 +90,27 @@ library ("gatelabs__tg_1__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0033519;
-            rise_capacitance : 0.0033520;
-            fall_capacitance : 0.0033518;
+            capacitance : 0.0041735;
+            rise_capacitance : 0.0041737;
+            fall_capacitance : 0.0041734;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN") {
             direction : "input";
-            capacitance : 0.00085059;
-            rise_capacitance : 0.00087933;
-            fall_capacitance : 0.00082185;
+            capacitance : 0.00095868;
+            rise_capacitance : 0.00098705;
+            fall_capacitance : 0.00093030;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.0010094;
-            rise_capacitance : 0.00098050;
-            fall_capacitance : 0.0010383;
+            capacitance : 0.0012140;
+            rise_capacitance : 0.0011855;
+            fall_capacitance : 0.0012424;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -65,7 +65,7 @@ library ("gatelabs__tg_1__ss_027C_1v60") {
             when : "A&!EN";
         }
         leakage_power () {
-            value : 0.000000022204;
+            value : -0.0000000083267;
             when : "A&EN";
         }
         pg_pin ("VPWR") {
@@ -90,27 +90,27 @@ library ("gatelabs__tg_1__ss_027C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0034842;
-            rise_capacitance : 0.0034837;
-            fall_capacitance : 0.0034846;
+            capacitance : 0.0043056;
+            rise_capacitance : 0.0043047;
+            fall_capacitance : 0.0043066;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN") {
             direction : "input";
-            capacitance : 0.00080095;
-            rise_capacitance : 0.00082820;
-            fall_capacitance : 0.00077369;
+            capacitance : 0.00090953;
+            rise_capacitance : 0.00093631;
+            fall_capacitance : 0.00088275;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00094376;
-            rise_capacitance : 0.00091444;
-            fall_capacitance : 0.00097308;
+            capacitance : 0.0011481;
+            rise_capacitance : 0.0011197;
+            fall_capacitance : 0.0011765;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -65,7 +65,7 @@ library ("gatelabs__tg_1__ss_125C_1v60") {
             when : "A&!EN";
         }
         leakage_power () {
-            value : 0.000000077716;
+            value : 0.000000042327;
             when : "A&EN";
         }
         pg_pin ("VPWR") {
@@ -90,27 +90,27 @@ library ("gatelabs__tg_1__ss_125C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0036109;
-            rise_capacitance : 0.0036107;
-            fall_capacitance : 0.0036112;
+            capacitance : 0.0044323;
+            rise_capacitance : 0.0044319;
+            fall_capacitance : 0.0044327;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN") {
             direction : "input";
-            capacitance : 0.00083084;
-            rise_capacitance : 0.00088084;
-            fall_capacitance : 0.00078083;
+            capacitance : 0.00093935;
+            rise_capacitance : 0.00098917;
+            fall_capacitance : 0.00088952;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00097046;
-            rise_capacitance : 0.00096411;
-            fall_capacitance : 0.00097680;
+            capacitance : 0.0011750;
+            rise_capacitance : 0.0011692;
+            fall_capacitance : 0.0011809;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

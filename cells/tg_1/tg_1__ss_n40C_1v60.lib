@@ -65,7 +65,7 @@ library ("gatelabs__tg_1__ss_n40C_1v60") {
             when : "A&!EN";
         }
         leakage_power () {
-            value : 0.000000022204;
+            value : 0.000000031225;
             when : "A&EN";
         }
         pg_pin ("VPWR") {
@@ -90,27 +90,27 @@ library ("gatelabs__tg_1__ss_n40C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0033909;
-            rise_capacitance : 0.0033903;
-            fall_capacitance : 0.0033915;
+            capacitance : 0.0042118;
+            rise_capacitance : 0.0042112;
+            fall_capacitance : 0.0042124;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN") {
             direction : "input";
-            capacitance : 0.00079565;
-            rise_capacitance : 0.00082222;
-            fall_capacitance : 0.00076907;
+            capacitance : 0.00090434;
+            rise_capacitance : 0.00093152;
+            fall_capacitance : 0.00087716;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00090984;
-            rise_capacitance : 0.00088162;
-            fall_capacitance : 0.00093806;
+            capacitance : 0.0011143;
+            rise_capacitance : 0.0010865;
+            fall_capacitance : 0.0011420;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

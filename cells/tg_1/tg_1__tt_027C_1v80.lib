@@ -57,7 +57,7 @@ library ("gatelabs__tg_1__tt_027C_1v80") {
             when : "!A&!EN";
         }
         leakage_power () {
-            value : 0.0064825;
+            value : 0.0064826;
             when : "!A&EN";
         }
         leakage_power () {
@@ -65,7 +65,7 @@ library ("gatelabs__tg_1__tt_027C_1v80") {
             when : "A&!EN";
         }
         leakage_power () {
-            value : 0.000000024980;
+            value : -0.000000010148;
             when : "A&EN";
         }
         pg_pin ("VPWR") {
@@ -90,27 +90,27 @@ library ("gatelabs__tg_1__tt_027C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0034740;
-            rise_capacitance : 0.0034735;
-            fall_capacitance : 0.0034746;
+            capacitance : 0.0042961;
+            rise_capacitance : 0.0042961;
+            fall_capacitance : 0.0042962;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN") {
             direction : "input";
-            capacitance : 0.00083047;
-            rise_capacitance : 0.00085708;
-            fall_capacitance : 0.00080386;
+            capacitance : 0.00093941;
+            rise_capacitance : 0.00096649;
+            fall_capacitance : 0.00091234;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00099858;
-            rise_capacitance : 0.00096988;
-            fall_capacitance : 0.0010273;
+            capacitance : 0.0012031;
+            rise_capacitance : 0.0011747;
+            fall_capacitance : 0.0012315;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

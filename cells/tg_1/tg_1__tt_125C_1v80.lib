@@ -61,11 +61,11 @@ library ("gatelabs__tg_1__tt_125C_1v80") {
             when : "!A&EN";
         }
         leakage_power () {
-            value : 0.0091874;
+            value : 0.0091875;
             when : "A&!EN";
         }
         leakage_power () {
-            value : -0.000000049960;
+            value : 0.000000071037;
             when : "A&EN";
         }
         pg_pin ("VPWR") {
@@ -90,27 +90,27 @@ library ("gatelabs__tg_1__tt_125C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0035866;
-            rise_capacitance : 0.0035863;
-            fall_capacitance : 0.0035869;
+            capacitance : 0.0044081;
+            rise_capacitance : 0.0044080;
+            fall_capacitance : 0.0044083;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN") {
             direction : "input";
-            capacitance : 0.00082969;
-            rise_capacitance : 0.00085041;
-            fall_capacitance : 0.00080898;
+            capacitance : 0.00093896;
+            rise_capacitance : 0.00095973;
+            fall_capacitance : 0.00091819;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.0010193;
-            rise_capacitance : 0.0010142;
-            fall_capacitance : 0.0010243;
+            capacitance : 0.0012239;
+            rise_capacitance : 0.0012194;
+            fall_capacitance : 0.0012285;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

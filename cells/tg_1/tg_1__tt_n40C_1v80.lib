@@ -53,7 +53,7 @@ library ("gatelabs__tg_1__tt_n40C_1v80") {
         area : 5.0048;
         cell_leakage_power : 0.0038827;
         leakage_power () {
-            value : 0.0074308;
+            value : 0.0074309;
             when : "!A&!EN";
         }
         leakage_power () {
@@ -65,7 +65,7 @@ library ("gatelabs__tg_1__tt_n40C_1v80") {
             when : "A&!EN";
         }
         leakage_power () {
-            value : -0.000000037470;
+            value : 0.000000039031;
             when : "A&EN";
         }
         pg_pin ("VPWR") {
@@ -90,27 +90,27 @@ library ("gatelabs__tg_1__tt_n40C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0033913;
-            rise_capacitance : 0.0033922;
-            fall_capacitance : 0.0033905;
+            capacitance : 0.0042119;
+            rise_capacitance : 0.0042118;
+            fall_capacitance : 0.0042121;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN") {
             direction : "input";
-            capacitance : 0.00082603;
-            rise_capacitance : 0.00085326;
-            fall_capacitance : 0.00079879;
+            capacitance : 0.00093494;
+            rise_capacitance : 0.00096242;
+            fall_capacitance : 0.00090746;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("EN_B") {
             direction : "input";
-            capacitance : 0.00096754;
-            rise_capacitance : 0.00093889;
-            fall_capacitance : 0.00099618;
+            capacitance : 0.0011720;
+            rise_capacitance : 0.0011436;
+            fall_capacitance : 0.0012005;
             max_transition : 1.5000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -5,14 +5,17 @@
 //! ramp from 0 to VDDL, X loaded; the delay read from a waveform ngspice writes, from A's VDDL/2
 //! crossing to X's last VPWR/2 crossing, by this module's code), sharing nothing with the
 //! characterizer but the kit's models (`models::spice_models`) and the extraction it runs on
-//! (views_support::prepared). One cell_rise and one cell_fall entry of the table, at an index
+//! (views_support::prepared: Magic's R+C netlist, as Magic writes it). One cell_rise and one
+//! cell_fall entry of the table, at an index
 //! point (no interpolation), must agree within 5 %; the library of VDDL = VPWR (the numbers the
 //! old file held) must not.
 //!
 //! Run on the file before the per-VDDL libraries (cells/lsup_1/lsup_1__tt_027C_1v80.lib of
-//! f0039af, VDDL = VPWR), the same comparison failed: cell_rise [3][3] 0.16337 ns against
-//! 0.40973 ns simulated (-60.1 %), cell_fall [3][3] 0.32729 ns against 1.39618 ns (-76.6 %); the
-//! new file has 0.40922 and 1.3945 ns (-0.1 % each).
+//! f0039af, VDDL = VPWR, C-only extraction), the same comparison on the C-only netlist failed:
+//! cell_rise [3][3] 0.16337 ns against 0.40973 ns simulated (-60.1 %), cell_fall [3][3] 0.32729 ns
+//! against 1.39618 ns (-76.6 %). On the R+C netlist and its libraries (2026-12-18): 0.42046 and
+//! 1.2955 ns against 0.42118 and 1.29734 ns simulated (-0.2 %, -0.1 %); the VDDL = VPWR library
+//! -57.6 % and -74.2 %.
 use crate::views_support::prepared;
 use gatelabs::charz::corner::Corner;
 use std::fmt::Write;
@@ -73,7 +76,7 @@ fn crossing(wave: &str, column: usize, level: f64, rising: bool, last: bool) -> 
 /// slew `slew_ns` and `load_pf` on X, from one ngspice run in `dir`, in ns.
 fn simulated_delay(corner: &Corner, rising: bool, slew_ns: f64, load_pf: f64, dir: &Path) -> f64 {
     let cell = prepared().cells.iter().find(|c| c.view.short == "lsup_1").expect("lsup_1 is prepared");
-    let text = std::fs::read_to_string(&cell.pex_spice).unwrap();
+    let text = std::fs::read_to_string(&cell.rc_spice).unwrap();
     let pins = gatelabs::signoff::extract::subckt_pins(&text, &cell.view.name).unwrap();
     let (vpwr, vddl) = (corner.supply_volts, corner.low_volts.expect("a corner with VDDL"));
     let nodes: Vec<String> = pins
@@ -95,7 +98,7 @@ fn simulated_delay(corner: &Corner, rising: bool, slew_ns: f64, load_pf: f64, di
     let mut d = String::new();
     writeln!(d, "* lsup_1 A->X at {} with VDDL {vddl} V (charz_shifter_vddl)", corner.name()).unwrap();
     d.push_str(&gatelabs::models::spice_models(corner));
-    writeln!(d, ".include {}", cell.pex_spice.display()).unwrap();
+    writeln!(d, ".include {}", cell.rc_spice.display()).unwrap();
     writeln!(d, ".temp {}", corner.temperature_c).unwrap();
     writeln!(d, "v_high n_vpwr 0 {vpwr}\nv_low n_vddl 0 {vddl}").unwrap();
     writeln!(d, "v_a n_a 0 pwl(0 {from} {start} {from} {} {to})", start + ramp).unwrap();

@@ -193,9 +193,10 @@ input vector (or every ordered pair) rather than a sample.
 - `labs/<lab>/`: the student skeleton and the lab sheet.
 - `tests/cases/`: project-written submissions (reference and damaged); `tests/fixtures/`:
   files taken from elsewhere.
-- Liberty: each cell's files in its folder (above), from our own ngspice runs on the
-  extracted netlists, with state-dependent arcs (`when`/`sdf_cond`) beside the worst-case
-  default arcs and limits derived from max_transition (docs/liberty.md). `make temps`
+- Liberty: each cell's files in its folder (above), from our own ngspice runs on Magic's
+  R+C extraction (the netlist the grader and the benches simulate), with state-dependent arcs
+  (`when`/`sdf_cond`) beside the worst-case default arcs and limits derived at 98 % of
+  max_transition (docs/liberty.md; the cost of characterization in docs/bench/charz.md). `make temps`
   regenerates all nine corners; `make temps CELLS=<cell>` rewrites only that cell's files.
   A level shifter (lsup_1, lsup_2, lsiso_1, lsdn_1) has one file per corner and VDDL instead,
   `<cell>__<corner>_vddl<volts>.lib` (VDDL 1.0-1.8 V in 0.2 V steps, never above the corner's

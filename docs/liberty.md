@@ -2,10 +2,28 @@
 
 Each cell's Liberty lives in its own folder, one file per corner:
 `cells/<cell>/<cell>__<corner>.lib` (nine corners, `make temps`), written by
-`src/charz/liberty.rs` from our own ngspice runs on the Magic-extracted netlists (models:
-docs/models.md). Cells without plain logic (tg_1) keep their pass-gate report per corner
+`src/charz/liberty.rs` from our own ngspice runs on the Magic-extracted R+C netlists (models:
+docs/models.md; the netlist below, "The netlist characterized"). Cells without plain logic (tg_1) keep their pass-gate report per corner
 beside it, `cells/<cell>/<cell>__<corner>.passgate.json`. A level shifter has one file per
 corner and VDDL instead (below, "Level shifters: one library per VDDL").
+
+## The netlist characterized
+
+Each cell is characterized on Magic's R+C extraction (`extresist`, with every coupling and
+ground capacitance, `cthresh 0`), the netlist the grader, the adder bench and the chains
+simulate, as `views::cell::rc_netlist` writes it: the devices in Magic's order, the resistors
+and capacitors sorted and renumbered (Magic writes the capacitors in a different order from run
+to run, and the matrix order moves ngspice's results in the fifth digit), capacitors between the
+same two nodes summed, and resistors under 1 ohm (the straps between contacts, 26 of fa28_2's
+255) merged into one node. The deck uses ngspice's KLU solver. docs/bench/charz.md gives the cost
+and how each of those choices was judged (no table entry moved by more than 0.5 %).
+
+Until f0039af the tables came from the C-only extraction (`ext2spice cthresh 0`, no R). Against
+it, on the R+C netlist (every cell at tt and ss, `liberty_ratio build/base_c build/rcB4`, runs of
+2026-12-18): pin capacitances up to 30 % larger (xnx8_1 B), ha_1 A->COUT cell_fall at [0][0]
+0.150 ns against 0.0157 ns (below, "What an entry measures"), fa16_1 COUT's fall_transition
+at [1][0] 0.151 against 0.036 ns, and the limits derived from the tables moved with them;
+leakage within 0.01 %.
 
 ## One file per cell, merged per corner
 
@@ -164,13 +182,10 @@ OpenSTA and the tt library before (commit b36b800) and after this change:
   (ngspice `rise=LAST` / `fall=LAST`): the input makes one edge per simulation, so an output that
   dips through a threshold and turns back before its edge is measured at the edge, not in the
   glitch. This moved ha_1 A->COUT cell_fall at the smallest slew and the second load from 0.033 ns
-  to 0.134 ns at tt, and some entries of fa16_1's tables (its TG carry) the same way; every other
-  cell's tables stayed byte for byte. ha_1 COUT at the smallest load is not such a case on this
-  extraction: it crosses 50 % at 0.016 ns, sits at 0.71-0.80 V for some 100 ps and then falls, so
-  its first crossing is its last (issue 25 leaves it to the R+C extraction). Its max_capacitance
-  at tt_027C (0.00054 pF, beside tt_125C's 0.095 pF) comes from another table: A->COUT
-  fall_transition at the 1.5 ns input slew is 1.59 ns at the smallest loads, falling with load
-  (docs/unmet.md).
+  to 0.134 ns at tt on the C-only extraction, and some entries of fa16_1's tables (its TG carry)
+  the same way. On the R+C extraction ha_1's COUT at the smallest load also turns back above half
+  the supply after its dip and falls for good later: cell_fall at [0][0] is 0.150 ns at tt and
+  0.250 ns at ss (0.0157 and 0.0277 ns on the C-only netlist, where the dip stayed under 50 %).
 - An input pin's capacitance is the charge its source delivers over one edge at the middle slew
   and the smallest load, over the supply, worst over the states that sensitize its arcs; an
   input that starts no arc (a complement input such as tgmaj_1's and cplsum_1's HN, a pass
@@ -180,12 +195,16 @@ OpenSTA and the tt library before (commit b36b800) and after this change:
   tg_1 A 0.00129 against 0.00347 pF (the gate on, Y's side seen through it).
 
 `tests/integration/charz_worst_state.rs` holds both against simulations of its own (its own
-decks, its own reading of the waveform): the HN capacitances of tgmaj_1 and cplsum_1 at tt and
-ss against their worst state, and ha_1's cell_fall above against COUT's last crossing; on the
-files before this change all of them failed. Numbers from `gatelabs characterize cells/*/
---all-corners` (`make temps`) on 2026-12-18, committed as b4b478c, and from
-`cargo test --release --test integration charz_worst_state::` on that commit and on its parent's
-Liberty files.
+decks on Magic's R+C netlist as Magic writes it, its own reading of the waveform): the HN
+capacitances of tgmaj_1 and cplsum_1 at tt and ss against their worst state, and ha_1's
+A->COUT cell_fall at [0][0] and [0][1] at tt and ss against COUT's last crossing.
+`tests/integration/liberty_rc.rs` adds xnx8_1's B->X fall_power at [3][3] against the supply
+energy of its worst state, less half its loads' C V^2, within 10 % at tt and ss. Run on the
+C-only files of f0039af, every one of these failed: tgmaj_1 HN 0.00203 pF against 0.00231 pF
+in its worst state on R+C, cplsum_1 HN 0.00099 against 0.00113 pF, ha_1 [0][0] 0.0157 against
+0.152 ns at tt and 0.0277 against 0.251 ns at ss, xnx8_1 fall_power 0.00233 against 0.00546 pJ
+at tt (`cargo test --release --test integration charz_worst_state:: liberty_rc::` on 2026-12-18,
+the tests of this change against the files of f0039af).
 
 ## Limits consistent with max_transition
 
@@ -193,16 +212,34 @@ max_capacitance used to be the largest table load (0.181 pF for x1 cells), where
 transitions reach 2.5-3.3 ns at tt. Now, per output and corner:
 
 - every output promises `max_transition : 1.5` (the largest input slew of the tables);
+- the limits below are derived where the tables reach 1.47 ns, 98 % of it
+  (`charz::liberty::LIMIT_MARGIN`): between index points a table is interpolated, and on the
+  R+C tables a re-simulation at limits derived at the full 1.5 ns landed up to 0.6 % above it
+  (fa16_1 A->COUT at ss, a pass output following its input's slew: 1.509 ns);
 - an input's `max_transition` is 1.5 ns, unless an output follows that input so closely (a
-  transmission-gate path: tgmaj_1 A and CIN -> COUT) that at 1.5 ns the output's transition
-  is above 1.5 ns even at the smallest load; then the input gets the slew where that
-  output's table crosses 1.5 ns along its diagonal (slew and load at the same fraction of
-  their geometric range), e.g. 0.730 ns at tt;
-- `max_capacitance` is the largest load at which no arc's transition exceeds 1.5 ns for any
+  transmission-gate path: tgmaj_1 A and CIN -> COUT, ha_1 A -> COUT) that at 1.5 ns the
+  output's transition is above the limit even at the smallest load; then the input gets the
+  slew where that output's table crosses the limit along its diagonal (slew and load at the same
+  fraction of their geometric range), or the smaller slew at which the table at some load up to
+  the diagonal's reaches it, so that the output keeps every load up to the diagonal's: tgmaj_1 A
+  0.671 ns, ha_1 A 1.329 ns at tt. Capped where the smallest load alone reaches the limit, ha_1's
+  A left COUT's second load past it, and COUT's max_capacitance fell to 0.00054 pF at tt (0.079 pF
+  now; fa16_1's COUT likewise, 0.00053 pF then, 0.0147 pF now);
+- `max_capacitance` is the largest load at which no arc's transition exceeds the limit for any
   input slew up to its input's max_transition (interpolation is linear between index
   points, so each index row, the row at the slew limit, and the first crossing decide it),
-  rounded down. At tt: cplsum_1 S 0.0884, mux2i_1 Y 0.0887, tgmaj_1 COUT 0.0778,
-  xnx2_1 X 0.0836 / XN 0.0839 pF; tg_1 Y has no tables (pass-gate report) and keeps 0.181.
+  rounded down. At tt: cplsum_1 S 0.0558, mux2i_1 Y 0.0777, tgmaj_1 COUT 0.0704,
+  xnx2_1 X 0.0712 / XN 0.0719, ha_1 COUT 0.0792 / SUM 0.0719 pF; tg_1 Y has no tables
+  (pass-gate report) and keeps 0.181.
+
+`tests/integration/liberty_rc.rs` simulates every output of every cell at its max_capacitance,
+driven from each input at that input's max_transition in the side state whose table is the
+largest there, at tt and ss on Magic's R+C netlist with a deck and a reading of the waveform of
+its own: no transition may exceed max_transition. On the C-only files of f0039af it failed at 1.60-
+1.69 ns (cplsum_1 S 1.689 ns at tt, fa28_1 COUT 1.649 ns). It also holds every output's
+max_capacitance at every corner (each VDDL of a shifter apart) to at least a quarter of its median
+over the corners: the slowest corner drives about half the median, so a quarter is an artefact of
+the derivation (ha_1 COUT at tt was 0.008 of its median); a miss must be a row of docs/unmet.md.
 
 `tests/integration/views_libs.rs` reads every merged library with liberty-db and checks every transition
 table at every index slew up to the related input's max_transition (and at that slew) and

@@ -14,9 +14,9 @@ CPL sum of the hybrid adder, S = H xor CIN.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| CIN | input | 0.00830 | 0.00822 |
-| H | input | 0.00104 | 0.00102 |
-| HN | input | 0.00099 | 0.00096 |
+| CIN | input | 0.00874 | 0.00871 |
+| H | input | 0.00116 | 0.00113 |
+| HN | input | 0.00113 | 0.00111 |
 | S | output | - | - |
 
 Leakage (average over input states): 0.0211 nW at tt_027C_1v80, 0.1274 nW at ss_125C_1v60.
@@ -26,10 +26,10 @@ Kit: `sky130_fd_sc_hd__xor2_1` (S = H xor CIN) from its Liberty at tt_025C_1v80 
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| CIN->S | tt_027C_1v80 | 0.387 / 0.328 | 0.285 / 0.193 | 0.0576 / 0.0089 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
-| CIN->S | ss_125C_1v60 | 0.684 / 0.758 | 0.428 / 0.487 | 0.0514 / 0.0077 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
-| H->S | tt_027C_1v80 | 0.377 / 0.283 | 0.285 / 0.193 | 0.0571 / -0.0005 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
-| H->S | ss_125C_1v60 | 0.647 / 0.688 | 0.428 / 0.486 | 0.0515 / -0.0005 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
+| CIN->S | tt_027C_1v80 | 0.443 / 0.338 | 0.341 / 0.207 | 0.0624 / 0.0078 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
+| CIN->S | ss_125C_1v60 | 0.746 / 0.745 | 0.495 / 0.484 | 0.0508 / 0.0068 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
+| H->S | tt_027C_1v80 | 0.445 / 0.296 | 0.341 / 0.206 | 0.0596 / -0.0015 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
+| H->S | ss_125C_1v60 | 0.731 / 0.689 | 0.495 / 0.481 | 0.0533 / -0.0013 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -37,14 +37,14 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| CIN->S | `!H` | positive_unate | tt_027C_1v80 | 0.387 / 0.328 | 0.285 / 0.193 |
-| CIN->S | `!H` | positive_unate | ss_125C_1v60 | 0.684 / 0.758 | 0.428 / 0.485 |
-| CIN->S | `H` | negative_unate | tt_027C_1v80 | 0.308 / 0.199 | 0.271 / 0.193 |
-| CIN->S | `H` | negative_unate | ss_125C_1v60 | 0.454 / 0.602 | 0.395 / 0.487 |
-| H->S | `!CIN` | positive_unate | tt_027C_1v80 | 0.305 / 0.283 | 0.271 / 0.193 |
-| H->S | `!CIN` | positive_unate | ss_125C_1v60 | 0.461 / 0.688 | 0.395 / 0.486 |
-| H->S | `CIN` | negative_unate | tt_027C_1v80 | 0.377 / 0.279 | 0.285 / 0.193 |
-| H->S | `CIN` | negative_unate | ss_125C_1v60 | 0.647 / 0.680 | 0.428 / 0.486 |
+| CIN->S | `!H` | positive_unate | tt_027C_1v80 | 0.443 / 0.338 | 0.341 / 0.207 |
+| CIN->S | `!H` | positive_unate | ss_125C_1v60 | 0.746 / 0.745 | 0.495 / 0.484 |
+| CIN->S | `H` | negative_unate | tt_027C_1v80 | 0.358 / 0.224 | 0.320 / 0.206 |
+| CIN->S | `H` | negative_unate | ss_125C_1v60 | 0.517 / 0.618 | 0.456 / 0.478 |
+| H->S | `!CIN` | positive_unate | tt_027C_1v80 | 0.340 / 0.296 | 0.320 / 0.206 |
+| H->S | `!CIN` | positive_unate | ss_125C_1v60 | 0.501 / 0.689 | 0.456 / 0.481 |
+| H->S | `CIN` | negative_unate | tt_027C_1v80 | 0.445 / 0.292 | 0.341 / 0.205 |
+| H->S | `CIN` | negative_unate | ss_125C_1v60 | 0.731 / 0.680 | 0.495 / 0.480 |
 
 **CIN->S is non_unate** in this cell. Simulation of each side state gives positive_unate when `!H`, negative_unate when `H`: by the function `S = (!CIN&H)|(CIN&!H)`, with `!H` a rising CIN takes S from 0 to 1, and with `H` a rising CIN takes S from 1 to 0. Which way S moves on an edge of CIN depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists B->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
 

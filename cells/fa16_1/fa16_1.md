@@ -14,9 +14,9 @@ Hybrid full adder, SUM = A xor B xor CIN, COUT = majority(A, B, CIN). 18 devices
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01772 | 0.01741 |
-| B | input | 0.01476 | 0.01424 |
-| CIN | input | 0.00727 | 0.00746 |
+| A | input | 0.01807 | 0.01780 |
+| B | input | 0.01484 | 0.01432 |
+| CIN | input | 0.00848 | 0.00867 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
@@ -25,18 +25,18 @@ Leakage (average over input states): 0.0423 nW at tt_027C_1v80, 0.1352 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.284 / 0.473 | 0.227 / 0.248 | 0.0182 / 0.0316 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.469 / 0.695 | 0.279 / 0.355 | 0.0141 / 0.0250 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.297 / 0.451 | 0.189 / 0.123 | 0.0168 / 0.0331 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.469 / 0.658 | 0.274 / 0.186 | 0.0126 / 0.0262 | - | - | - |
-| CIN->COUT | tt_027C_1v80 | 0.094 / 0.089 | 0.238 / 0.110 | -0.0239 / 0.0004 | - | - | - |
-| CIN->COUT | ss_125C_1v60 | 0.138 / 0.118 | 0.308 / 0.144 | -0.0190 / 0.0009 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.671 / 0.401 | 0.516 / 0.171 | 0.0604 / 0.0273 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.982 / 0.595 | 0.759 / 0.328 | 0.0478 / 0.0211 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.648 / 0.379 | 0.517 / 0.170 | 0.0626 / 0.0297 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.944 / 0.558 | 0.759 / 0.328 | 0.0495 / 0.0229 | - | - | - |
-| CIN->SUM | tt_027C_1v80 | 0.271 / 0.131 | 0.282 / 0.114 | 0.0304 / -0.0073 | - | - | - |
-| CIN->SUM | ss_125C_1v60 | 0.368 / 0.200 | 0.400 / 0.195 | 0.0246 / -0.0056 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.299 / 0.485 | 0.258 / 0.258 | 0.0166 / 0.0317 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.484 / 0.702 | 0.321 / 0.365 | 0.0127 / 0.0251 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.318 / 0.464 | 0.219 / 0.123 | 0.0148 / 0.0336 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.488 / 0.667 | 0.309 / 0.183 | 0.0109 / 0.0265 | - | - | - |
+| CIN->COUT | tt_027C_1v80 | 0.102 / 0.095 | 0.264 / 0.116 | -0.0233 / 0.0014 | - | - | - |
+| CIN->COUT | ss_125C_1v60 | 0.151 / 0.126 | 0.343 / 0.155 | -0.0185 / 0.0016 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.676 / 0.398 | 0.533 / 0.169 | 0.0606 / 0.0237 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.973 / 0.581 | 0.769 / 0.313 | 0.0479 / 0.0183 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.654 / 0.377 | 0.533 / 0.168 | 0.0630 / 0.0264 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.938 / 0.546 | 0.769 / 0.312 | 0.0498 / 0.0202 | - | - | - |
+| CIN->SUM | tt_027C_1v80 | 0.311 / 0.145 | 0.345 / 0.138 | 0.0313 / -0.0083 | - | - | - |
+| CIN->SUM | ss_125C_1v60 | 0.412 / 0.215 | 0.472 / 0.225 | 0.0252 / -0.0063 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -44,42 +44,42 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.107 / 0.473 | 0.227 / 0.123 |
-| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.143 / 0.695 | 0.279 / 0.186 |
-| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.284 / 0.221 | 0.186 / 0.248 |
-| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.469 / 0.322 | 0.263 / 0.355 |
-| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.297 / 0.451 | 0.189 / 0.123 |
-| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.433 / 0.658 | 0.274 / 0.186 |
-| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.282 / 0.264 | 0.186 / 0.094 |
-| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.469 / 0.388 | 0.263 / 0.149 |
-| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.094 / 0.089 | 0.238 / 0.110 |
-| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.138 / 0.118 | 0.308 / 0.144 |
-| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.094 / 0.089 | 0.238 / 0.110 |
-| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.138 / 0.118 | 0.308 / 0.144 |
-| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.440 / 0.401 | 0.283 / 0.119 |
-| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.635 / 0.595 | 0.402 / 0.181 |
-| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.671 / 0.240 | 0.516 / 0.134 |
-| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.982 / 0.375 | 0.759 / 0.224 |
-| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.424 / 0.252 | 0.283 / 0.171 |
-| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.604 / 0.472 | 0.401 / 0.328 |
-| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.200 / 0.237 | 0.303 / 0.133 |
-| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.343 / 0.363 | 0.442 / 0.221 |
-| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.421 / 0.379 | 0.283 / 0.119 |
-| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.606 / 0.558 | 0.401 / 0.181 |
-| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.648 / 0.234 | 0.517 / 0.132 |
-| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.944 / 0.365 | 0.759 / 0.221 |
-| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.444 / 0.251 | 0.283 / 0.170 |
-| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.632 / 0.472 | 0.402 / 0.328 |
-| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.197 / 0.244 | 0.299 / 0.138 |
-| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.342 / 0.374 | 0.440 / 0.228 |
-| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.084 / 0.085 | 0.228 / 0.104 |
-| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.118 / 0.111 | 0.285 / 0.132 |
-| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.271 / 0.131 | 0.282 / 0.114 |
-| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.368 / 0.200 | 0.400 / 0.195 |
-| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.271 / 0.131 | 0.282 / 0.114 |
-| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.368 / 0.200 | 0.400 / 0.195 |
-| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.080 / 0.087 | 0.225 / 0.106 |
-| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.113 / 0.114 | 0.280 / 0.136 |
+| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.118 / 0.485 | 0.258 / 0.123 |
+| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.157 / 0.702 | 0.321 / 0.183 |
+| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.299 / 0.232 | 0.217 / 0.258 |
+| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.484 / 0.332 | 0.299 / 0.365 |
+| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.318 / 0.464 | 0.219 / 0.123 |
+| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.453 / 0.667 | 0.309 / 0.183 |
+| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.299 / 0.277 | 0.217 / 0.104 |
+| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.488 / 0.397 | 0.299 / 0.163 |
+| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.102 / 0.095 | 0.264 / 0.116 |
+| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.151 / 0.126 | 0.343 / 0.155 |
+| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.102 / 0.095 | 0.264 / 0.116 |
+| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.151 / 0.126 | 0.343 / 0.155 |
+| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.493 / 0.398 | 0.346 / 0.124 |
+| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.688 / 0.581 | 0.473 / 0.185 |
+| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.676 / 0.254 | 0.533 / 0.153 |
+| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.973 / 0.384 | 0.769 / 0.243 |
+| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.480 / 0.251 | 0.346 / 0.169 |
+| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.663 / 0.458 | 0.473 / 0.313 |
+| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.204 / 0.253 | 0.313 / 0.151 |
+| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.340 / 0.377 | 0.446 / 0.240 |
+| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.474 / 0.377 | 0.346 / 0.123 |
+| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.660 / 0.546 | 0.473 / 0.185 |
+| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.654 / 0.247 | 0.533 / 0.151 |
+| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.938 / 0.372 | 0.769 / 0.240 |
+| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.499 / 0.252 | 0.346 / 0.168 |
+| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.690 / 0.462 | 0.473 / 0.312 |
+| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.203 / 0.261 | 0.311 / 0.156 |
+| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.343 / 0.389 | 0.446 / 0.245 |
+| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.090 / 0.091 | 0.248 / 0.108 |
+| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.126 / 0.118 | 0.311 / 0.139 |
+| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.311 / 0.145 | 0.345 / 0.138 |
+| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.412 / 0.215 | 0.472 / 0.225 |
+| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.311 / 0.145 | 0.345 / 0.138 |
+| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.412 / 0.215 | 0.472 / 0.225 |
+| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.087 / 0.092 | 0.245 / 0.110 |
+| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.123 / 0.121 | 0.307 / 0.143 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B&!CIN`, negative_unate when `!B&CIN`, negative_unate when `B&!CIN`, positive_unate when `B&CIN`: by the function `SUM = (!A&!B&CIN)|(!A&B&!CIN)|(A&!B&!CIN)|(A&B&CIN)`, with `!B&!CIN` a rising A takes SUM from 0 to 1, and with `!B&CIN` a rising A takes SUM from 1 to 0, and with `B&!CIN` a rising A takes SUM from 1 to 0, and with `B&CIN` a rising A takes SUM from 0 to 1. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

@@ -14,9 +14,9 @@ Mirror full adder, SUM = A xor B xor CIN, COUT = majority(A, B, CIN).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00849 | 0.00839 |
-| B | input | 0.00811 | 0.00802 |
-| CIN | input | 0.00595 | 0.00588 |
+| A | input | 0.00982 | 0.00971 |
+| B | input | 0.00969 | 0.00959 |
+| CIN | input | 0.00702 | 0.00695 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
@@ -25,18 +25,18 @@ Leakage (average over input states): 0.0411 nW at tt_027C_1v80, 0.1151 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.270 / 0.421 | 0.144 / 0.094 | 0.0329 / 0.0311 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.437 / 0.633 | 0.228 / 0.146 | 0.0267 / 0.0252 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.272 / 0.411 | 0.144 / 0.095 | 0.0341 / 0.0302 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.435 / 0.615 | 0.228 / 0.152 | 0.0276 / 0.0244 | - | - | - |
-| CIN->COUT | tt_027C_1v80 | 0.266 / 0.387 | 0.144 / 0.098 | 0.0378 / 0.0265 | - | - | - |
-| CIN->COUT | ss_125C_1v60 | 0.424 / 0.578 | 0.228 / 0.159 | 0.0306 / 0.0215 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.620 / 0.480 | 0.182 / 0.112 | 0.0604 / 0.0126 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.919 / 0.721 | 0.259 / 0.171 | 0.0481 / 0.0103 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.607 / 0.466 | 0.183 / 0.113 | 0.0595 / 0.0119 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.897 / 0.692 | 0.260 / 0.172 | 0.0474 / 0.0096 | - | - | - |
-| CIN->SUM | tt_027C_1v80 | 0.585 / 0.440 | 0.183 / 0.112 | 0.0557 / 0.0085 | - | - | - |
-| CIN->SUM | ss_125C_1v60 | 0.864 / 0.669 | 0.259 / 0.171 | 0.0445 / 0.0073 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.285 / 0.423 | 0.163 / 0.098 | 0.0325 / 0.0298 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.451 / 0.625 | 0.249 / 0.150 | 0.0263 / 0.0240 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.287 / 0.417 | 0.165 / 0.103 | 0.0341 / 0.0289 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.451 / 0.614 | 0.253 / 0.161 | 0.0276 / 0.0232 | - | - | - |
+| CIN->COUT | tt_027C_1v80 | 0.284 / 0.384 | 0.165 / 0.106 | 0.0375 / 0.0249 | - | - | - |
+| CIN->COUT | ss_125C_1v60 | 0.439 / 0.565 | 0.253 / 0.168 | 0.0302 / 0.0201 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.637 / 0.492 | 0.207 / 0.119 | 0.0590 / 0.0138 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.922 / 0.728 | 0.286 / 0.179 | 0.0470 / 0.0112 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.627 / 0.476 | 0.207 / 0.119 | 0.0582 / 0.0116 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.906 / 0.699 | 0.286 / 0.179 | 0.0462 / 0.0093 | - | - | - |
+| CIN->SUM | tt_027C_1v80 | 0.597 / 0.450 | 0.207 / 0.119 | 0.0541 / 0.0081 | - | - | - |
+| CIN->SUM | ss_125C_1v60 | 0.871 / 0.679 | 0.286 / 0.178 | 0.0431 / 0.0070 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -44,42 +44,42 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.270 / 0.421 | 0.143 / 0.094 |
-| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.437 / 0.633 | 0.226 / 0.146 |
-| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.268 / 0.416 | 0.144 / 0.092 |
-| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.435 / 0.623 | 0.228 / 0.144 |
-| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.265 / 0.411 | 0.144 / 0.094 |
-| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.428 / 0.615 | 0.228 / 0.146 |
-| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.272 / 0.379 | 0.144 / 0.095 |
-| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.435 / 0.573 | 0.228 / 0.152 |
-| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.265 / 0.387 | 0.144 / 0.092 |
-| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.424 / 0.578 | 0.228 / 0.144 |
-| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.266 / 0.362 | 0.143 / 0.098 |
-| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.424 / 0.551 | 0.226 / 0.159 |
-| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.263 / 0.480 | 0.180 / 0.112 |
-| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.393 / 0.721 | 0.254 / 0.171 |
-| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.620 / 0.413 | 0.181 / 0.091 |
-| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.919 / 0.649 | 0.257 / 0.141 |
-| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.616 / 0.393 | 0.180 / 0.102 |
-| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.911 / 0.626 | 0.254 / 0.159 |
-| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.292 / 0.369 | 0.182 / 0.093 |
-| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.460 / 0.539 | 0.259 / 0.143 |
-| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.257 / 0.466 | 0.179 / 0.113 |
-| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.384 / 0.692 | 0.252 / 0.172 |
-| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.607 / 0.432 | 0.181 / 0.093 |
-| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.897 / 0.675 | 0.256 / 0.143 |
-| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.591 / 0.395 | 0.181 / 0.101 |
-| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.881 / 0.624 | 0.256 / 0.157 |
-| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.293 / 0.344 | 0.183 / 0.091 |
-| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.454 / 0.505 | 0.260 / 0.141 |
-| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.256 / 0.440 | 0.180 / 0.112 |
-| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.384 / 0.660 | 0.253 / 0.171 |
-| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.585 / 0.432 | 0.180 / 0.093 |
-| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.864 / 0.669 | 0.254 / 0.143 |
-| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.575 / 0.406 | 0.181 / 0.091 |
-| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.860 / 0.633 | 0.256 / 0.141 |
-| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.291 / 0.313 | 0.183 / 0.099 |
-| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.445 / 0.465 | 0.259 / 0.153 |
+| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.285 / 0.423 | 0.162 / 0.098 |
+| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.451 / 0.625 | 0.248 / 0.150 |
+| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.282 / 0.419 | 0.163 / 0.096 |
+| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.447 / 0.618 | 0.249 / 0.147 |
+| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.287 / 0.417 | 0.165 / 0.098 |
+| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.451 / 0.614 | 0.253 / 0.150 |
+| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.285 / 0.399 | 0.162 / 0.103 |
+| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.447 / 0.591 | 0.248 / 0.161 |
+| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.284 / 0.384 | 0.165 / 0.096 |
+| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.439 / 0.565 | 0.253 / 0.147 |
+| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.276 / 0.373 | 0.162 / 0.106 |
+| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.430 / 0.555 | 0.248 / 0.168 |
+| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.285 / 0.492 | 0.205 / 0.119 |
+| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.418 / 0.728 | 0.281 / 0.179 |
+| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.637 / 0.438 | 0.207 / 0.101 |
+| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.922 / 0.668 | 0.284 / 0.152 |
+| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.634 / 0.414 | 0.205 / 0.113 |
+| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.917 / 0.643 | 0.281 / 0.171 |
+| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.311 / 0.382 | 0.207 / 0.100 |
+| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.477 / 0.550 | 0.286 / 0.151 |
+| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.280 / 0.476 | 0.204 / 0.119 |
+| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.410 / 0.699 | 0.279 / 0.179 |
+| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.627 / 0.454 | 0.207 / 0.101 |
+| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.906 / 0.692 | 0.284 / 0.152 |
+| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.622 / 0.416 | 0.206 / 0.112 |
+| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.906 / 0.640 | 0.282 / 0.169 |
+| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.310 / 0.366 | 0.207 / 0.101 |
+| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.469 / 0.527 | 0.286 / 0.151 |
+| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.280 / 0.450 | 0.205 / 0.119 |
+| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.411 / 0.666 | 0.281 / 0.178 |
+| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.596 / 0.450 | 0.205 / 0.101 |
+| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.862 / 0.679 | 0.281 / 0.152 |
+| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.597 / 0.426 | 0.206 / 0.101 |
+| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.871 / 0.646 | 0.282 / 0.152 |
+| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.309 / 0.336 | 0.207 / 0.109 |
+| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.463 / 0.491 | 0.286 / 0.165 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B&!CIN`, negative_unate when `!B&CIN`, negative_unate when `B&!CIN`, positive_unate when `B&CIN`: by the function `SUM = (!A&!B&CIN)|(!A&B&!CIN)|(A&!B&!CIN)|(A&B&CIN)`, with `!B&!CIN` a rising A takes SUM from 0 to 1, and with `!B&CIN` a rising A takes SUM from 1 to 0, and with `B&!CIN` a rising A takes SUM from 1 to 0, and with `B&CIN` a rising A takes SUM from 0 to 1. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

@@ -14,9 +14,9 @@ Mirror full adder, SUM = A xor B xor CIN, COUT = majority(A, B, CIN).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00841 | 0.00830 |
-| B | input | 0.00794 | 0.00785 |
-| CIN | input | 0.00599 | 0.00592 |
+| A | input | 0.00955 | 0.00944 |
+| B | input | 0.00907 | 0.00898 |
+| CIN | input | 0.00718 | 0.00711 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
@@ -25,18 +25,18 @@ Leakage (average over input states): 0.0443 nW at tt_027C_1v80, 0.1253 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.240 / 0.427 | 0.103 / 0.089 | 0.0379 / 0.0366 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.373 / 0.631 | 0.150 / 0.131 | 0.0306 / 0.0295 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.242 / 0.420 | 0.104 / 0.090 | 0.0405 / 0.0352 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.371 / 0.618 | 0.153 / 0.135 | 0.0327 / 0.0284 | - | - | - |
-| CIN->COUT | tt_027C_1v80 | 0.235 / 0.388 | 0.104 / 0.092 | 0.0424 / 0.0324 | - | - | - |
-| CIN->COUT | ss_125C_1v60 | 0.358 / 0.569 | 0.154 / 0.141 | 0.0340 / 0.0262 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.606 / 0.498 | 0.106 / 0.096 | 0.0660 / 0.0165 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.905 / 0.745 | 0.156 / 0.141 | 0.0527 / 0.0133 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.597 / 0.491 | 0.106 / 0.096 | 0.0646 / 0.0142 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.888 / 0.729 | 0.156 / 0.142 | 0.0515 / 0.0113 | - | - | - |
-| CIN->SUM | tt_027C_1v80 | 0.567 / 0.462 | 0.106 / 0.096 | 0.0618 / 0.0129 | - | - | - |
-| CIN->SUM | ss_125C_1v60 | 0.844 / 0.697 | 0.156 / 0.141 | 0.0493 / 0.0108 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.253 / 0.425 | 0.120 / 0.093 | 0.0384 / 0.0347 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.383 / 0.616 | 0.168 / 0.135 | 0.0309 / 0.0279 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.256 / 0.419 | 0.123 / 0.098 | 0.0409 / 0.0327 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.382 / 0.607 | 0.174 / 0.145 | 0.0330 / 0.0263 | - | - | - |
+| CIN->COUT | tt_027C_1v80 | 0.253 / 0.388 | 0.124 / 0.101 | 0.0433 / 0.0298 | - | - | - |
+| CIN->COUT | ss_125C_1v60 | 0.370 / 0.561 | 0.175 / 0.150 | 0.0347 / 0.0240 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.612 / 0.511 | 0.122 / 0.100 | 0.0640 / 0.0178 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.892 / 0.755 | 0.173 / 0.145 | 0.0510 / 0.0143 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.603 / 0.494 | 0.122 / 0.100 | 0.0621 / 0.0145 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.883 / 0.725 | 0.173 / 0.146 | 0.0494 / 0.0115 | - | - | - |
+| CIN->SUM | tt_027C_1v80 | 0.577 / 0.470 | 0.122 / 0.100 | 0.0592 / 0.0139 | - | - | - |
+| CIN->SUM | ss_125C_1v60 | 0.848 / 0.700 | 0.173 / 0.145 | 0.0472 / 0.0115 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -44,42 +44,42 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.240 / 0.427 | 0.102 / 0.089 |
-| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.373 / 0.631 | 0.150 / 0.131 |
-| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.238 / 0.420 | 0.103 / 0.087 |
-| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.370 / 0.618 | 0.150 / 0.129 |
-| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.236 / 0.420 | 0.104 / 0.089 |
-| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.364 / 0.618 | 0.153 / 0.131 |
-| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.242 / 0.383 | 0.103 / 0.089 |
-| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.371 / 0.567 | 0.150 / 0.135 |
-| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.234 / 0.388 | 0.104 / 0.087 |
-| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.356 / 0.569 | 0.154 / 0.129 |
-| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.235 / 0.362 | 0.102 / 0.092 |
-| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.358 / 0.538 | 0.150 / 0.141 |
-| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.217 / 0.498 | 0.100 / 0.096 |
-| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.332 / 0.745 | 0.145 / 0.141 |
-| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.606 / 0.435 | 0.104 / 0.073 |
-| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.905 / 0.681 | 0.153 / 0.109 |
-| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.600 / 0.408 | 0.101 / 0.079 |
-| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.895 / 0.647 | 0.147 / 0.123 |
-| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.252 / 0.375 | 0.106 / 0.074 |
-| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.408 / 0.546 | 0.156 / 0.111 |
-| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.213 / 0.491 | 0.099 / 0.096 |
-| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.327 / 0.729 | 0.143 / 0.142 |
-| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.597 / 0.453 | 0.104 / 0.075 |
-| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.888 / 0.707 | 0.152 / 0.111 |
-| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.576 / 0.411 | 0.102 / 0.078 |
-| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.866 / 0.647 | 0.148 / 0.121 |
-| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.253 / 0.352 | 0.106 / 0.073 |
-| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.403 / 0.515 | 0.156 / 0.109 |
-| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.212 / 0.462 | 0.101 / 0.096 |
-| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.325 / 0.690 | 0.147 / 0.141 |
-| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.567 / 0.450 | 0.102 / 0.075 |
-| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.844 / 0.697 | 0.147 / 0.111 |
-| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.557 / 0.426 | 0.103 / 0.073 |
-| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.840 / 0.662 | 0.149 / 0.109 |
-| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.254 / 0.323 | 0.106 / 0.076 |
-| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.400 / 0.477 | 0.156 / 0.117 |
+| A->COUT | `!B&CIN` | positive_unate | tt_027C_1v80 | 0.253 / 0.425 | 0.120 / 0.093 |
+| A->COUT | `!B&CIN` | positive_unate | ss_125C_1v60 | 0.383 / 0.616 | 0.168 / 0.135 |
+| A->COUT | `B&!CIN` | positive_unate | tt_027C_1v80 | 0.251 / 0.423 | 0.120 / 0.091 |
+| A->COUT | `B&!CIN` | positive_unate | ss_125C_1v60 | 0.379 / 0.613 | 0.168 / 0.133 |
+| B->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.256 / 0.419 | 0.123 / 0.093 |
+| B->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.382 / 0.607 | 0.174 / 0.135 |
+| B->COUT | `A&!CIN` | positive_unate | tt_027C_1v80 | 0.255 / 0.404 | 0.120 / 0.098 |
+| B->COUT | `A&!CIN` | positive_unate | ss_125C_1v60 | 0.380 / 0.585 | 0.168 / 0.145 |
+| CIN->COUT | `!A&B` | positive_unate | tt_027C_1v80 | 0.253 / 0.388 | 0.124 / 0.091 |
+| CIN->COUT | `!A&B` | positive_unate | ss_125C_1v60 | 0.370 / 0.561 | 0.175 / 0.133 |
+| CIN->COUT | `A&!B` | positive_unate | tt_027C_1v80 | 0.245 / 0.377 | 0.119 / 0.101 |
+| CIN->COUT | `A&!B` | positive_unate | ss_125C_1v60 | 0.363 / 0.547 | 0.168 / 0.150 |
+| A->SUM | `!B&!CIN` | positive_unate | tt_027C_1v80 | 0.235 / 0.511 | 0.117 / 0.100 |
+| A->SUM | `!B&!CIN` | positive_unate | ss_125C_1v60 | 0.353 / 0.755 | 0.163 / 0.145 |
+| A->SUM | `!B&CIN` | negative_unate | tt_027C_1v80 | 0.611 / 0.452 | 0.121 / 0.080 |
+| A->SUM | `!B&CIN` | negative_unate | ss_125C_1v60 | 0.892 / 0.688 | 0.170 / 0.116 |
+| A->SUM | `B&!CIN` | negative_unate | tt_027C_1v80 | 0.612 / 0.424 | 0.118 / 0.087 |
+| A->SUM | `B&!CIN` | negative_unate | ss_125C_1v60 | 0.892 / 0.655 | 0.164 / 0.132 |
+| A->SUM | `B&CIN` | positive_unate | tt_027C_1v80 | 0.267 / 0.388 | 0.122 / 0.079 |
+| A->SUM | `B&CIN` | positive_unate | ss_125C_1v60 | 0.422 / 0.558 | 0.173 / 0.116 |
+| B->SUM | `!A&!CIN` | positive_unate | tt_027C_1v80 | 0.233 / 0.494 | 0.116 / 0.100 |
+| B->SUM | `!A&!CIN` | positive_unate | ss_125C_1v60 | 0.347 / 0.725 | 0.162 / 0.146 |
+| B->SUM | `!A&CIN` | negative_unate | tt_027C_1v80 | 0.603 / 0.469 | 0.121 / 0.079 |
+| B->SUM | `!A&CIN` | negative_unate | ss_125C_1v60 | 0.878 / 0.713 | 0.170 / 0.116 |
+| B->SUM | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.602 / 0.428 | 0.118 / 0.086 |
+| B->SUM | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.883 / 0.655 | 0.165 / 0.130 |
+| B->SUM | `A&CIN` | positive_unate | tt_027C_1v80 | 0.266 / 0.375 | 0.122 / 0.080 |
+| B->SUM | `A&CIN` | positive_unate | ss_125C_1v60 | 0.413 / 0.538 | 0.173 / 0.116 |
+| CIN->SUM | `!A&!B` | positive_unate | tt_027C_1v80 | 0.231 / 0.470 | 0.118 / 0.100 |
+| CIN->SUM | `!A&!B` | positive_unate | ss_125C_1v60 | 0.346 / 0.694 | 0.165 / 0.145 |
+| CIN->SUM | `!A&B` | negative_unate | tt_027C_1v80 | 0.574 / 0.465 | 0.118 / 0.079 |
+| CIN->SUM | `!A&B` | negative_unate | ss_125C_1v60 | 0.837 / 0.700 | 0.164 / 0.116 |
+| CIN->SUM | `A&!B` | negative_unate | tt_027C_1v80 | 0.577 / 0.441 | 0.119 / 0.080 |
+| CIN->SUM | `A&!B` | negative_unate | ss_125C_1v60 | 0.848 / 0.666 | 0.166 / 0.116 |
+| CIN->SUM | `A&B` | positive_unate | tt_027C_1v80 | 0.265 / 0.341 | 0.122 / 0.084 |
+| CIN->SUM | `A&B` | positive_unate | ss_125C_1v60 | 0.407 / 0.495 | 0.173 / 0.126 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B&!CIN`, negative_unate when `!B&CIN`, negative_unate when `B&!CIN`, positive_unate when `B&CIN`: by the function `SUM = (!A&!B&CIN)|(!A&B&!CIN)|(A&!B&!CIN)|(A&B&CIN)`, with `!B&!CIN` a rising A takes SUM from 0 to 1, and with `!B&CIN` a rising A takes SUM from 1 to 0, and with `B&!CIN` a rising A takes SUM from 1 to 0, and with `B&CIN` a rising A takes SUM from 0 to 1. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

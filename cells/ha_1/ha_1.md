@@ -14,8 +14,8 @@ Half adder, SUM = A xor B, COUT = A.B.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.01214 | 0.01218 |
-| B | input | 0.00929 | 0.00923 |
+| A | input | 0.01450 | 0.01449 |
+| B | input | 0.01059 | 0.01052 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 
@@ -24,14 +24,14 @@ Leakage (average over input states): 0.0234 nW at tt_027C_1v80, 0.0767 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.224 / 0.230 | 0.177 / 0.254 | -0.0153 / 0.0222 | - | - | - |
-| A->COUT | ss_125C_1v60 | 0.354 / 0.338 | 0.253 / 0.362 | -0.0114 / 0.0181 | - | - | - |
-| B->COUT | tt_027C_1v80 | 0.225 / 0.299 | 0.177 / 0.075 | -0.0117 / 0.0236 | - | - | - |
-| B->COUT | ss_125C_1v60 | 0.359 / 0.439 | 0.253 / 0.118 | -0.0086 / 0.0191 | - | - | - |
-| A->SUM | tt_027C_1v80 | 0.307 / 0.342 | 0.255 / 0.116 | 0.0582 / 0.0105 | - | - | - |
-| A->SUM | ss_125C_1v60 | 0.438 / 0.506 | 0.358 / 0.221 | 0.0466 / 0.0087 | - | - | - |
-| B->SUM | tt_027C_1v80 | 0.325 / 0.320 | 0.255 / 0.117 | 0.0598 / 0.0060 | - | - | - |
-| B->SUM | ss_125C_1v60 | 0.460 / 0.469 | 0.358 / 0.222 | 0.0477 / 0.0049 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.250 / 0.269 | 0.205 / 0.294 | -0.0146 / 0.0233 | - | - | - |
+| A->COUT | ss_125C_1v60 | 0.393 / 0.386 | 0.286 / 0.417 | -0.0110 / 0.0187 | - | - | - |
+| B->COUT | tt_027C_1v80 | 0.251 / 0.345 | 0.205 / 0.092 | -0.0111 / 0.0248 | - | - | - |
+| B->COUT | ss_125C_1v60 | 0.399 / 0.498 | 0.286 / 0.139 | -0.0082 / 0.0199 | - | - | - |
+| A->SUM | tt_027C_1v80 | 0.341 / 0.342 | 0.307 / 0.130 | 0.0595 / 0.0087 | - | - | - |
+| A->SUM | ss_125C_1v60 | 0.473 / 0.497 | 0.418 / 0.241 | 0.0474 / 0.0072 | - | - | - |
+| B->SUM | tt_027C_1v80 | 0.366 / 0.321 | 0.307 / 0.131 | 0.0613 / 0.0044 | - | - | - |
+| B->SUM | ss_125C_1v60 | 0.505 / 0.463 | 0.418 / 0.241 | 0.0486 / 0.0037 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -39,18 +39,18 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.224 / 0.230 | 0.177 / 0.254 |
-| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.354 / 0.338 | 0.253 / 0.362 |
-| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.225 / 0.299 | 0.177 / 0.075 |
-| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.359 / 0.439 | 0.253 / 0.118 |
-| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.307 / 0.342 | 0.255 / 0.113 |
-| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.438 / 0.506 | 0.358 / 0.174 |
-| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.302 / 0.137 | 0.235 / 0.116 |
-| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.428 / 0.230 | 0.329 / 0.221 |
-| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.293 / 0.320 | 0.233 / 0.113 |
-| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.419 / 0.469 | 0.326 / 0.174 |
-| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.325 / 0.138 | 0.255 / 0.117 |
-| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.460 / 0.235 | 0.358 / 0.222 |
+| A->COUT | `B` | positive_unate | tt_027C_1v80 | 0.250 / 0.269 | 0.205 / 0.294 |
+| A->COUT | `B` | positive_unate | ss_125C_1v60 | 0.393 / 0.386 | 0.286 / 0.417 |
+| B->COUT | `A` | positive_unate | tt_027C_1v80 | 0.251 / 0.345 | 0.205 / 0.092 |
+| B->COUT | `A` | positive_unate | ss_125C_1v60 | 0.399 / 0.498 | 0.286 / 0.139 |
+| A->SUM | `!B` | positive_unate | tt_027C_1v80 | 0.338 / 0.342 | 0.307 / 0.125 |
+| A->SUM | `!B` | positive_unate | ss_125C_1v60 | 0.469 / 0.497 | 0.418 / 0.189 |
+| A->SUM | `B` | negative_unate | tt_027C_1v80 | 0.341 / 0.150 | 0.284 / 0.130 |
+| A->SUM | `B` | negative_unate | ss_125C_1v60 | 0.473 / 0.249 | 0.386 / 0.241 |
+| B->SUM | `!A` | positive_unate | tt_027C_1v80 | 0.325 / 0.321 | 0.281 / 0.124 |
+| B->SUM | `!A` | positive_unate | ss_125C_1v60 | 0.452 / 0.463 | 0.382 / 0.188 |
+| B->SUM | `A` | negative_unate | tt_027C_1v80 | 0.366 / 0.150 | 0.307 / 0.131 |
+| B->SUM | `A` | negative_unate | ss_125C_1v60 | 0.505 / 0.254 | 0.418 / 0.241 |
 
 **A->SUM is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `SUM = (!A&B)|(A&!B)`, with `!B` a rising A takes SUM from 0 to 1, and with `B` a rising A takes SUM from 1 to 0. Which way SUM moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

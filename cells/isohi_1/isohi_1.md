@@ -13,8 +13,8 @@ Isolation cell clamping high, X = A | SLEEP.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00200 | 0.00198 |
-| SLEEP | input | 0.00188 | 0.00185 |
+| A | input | 0.00205 | 0.00202 |
+| SLEEP | input | 0.00202 | 0.00200 |
 | X | output | - | - |
 
 Leakage (average over input states): 0.0106 nW at tt_027C_1v80, 0.0441 nW at ss_125C_1v60.
@@ -22,10 +22,10 @@ Leakage (average over input states): 0.0106 nW at tt_027C_1v80, 0.0441 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.189 / 0.242 | 0.135 / 0.088 | 0.0225 / -0.0012 | - | - | - |
-| A->X | ss_125C_1v60 | 0.267 / 0.357 | 0.182 / 0.146 | 0.0183 / -0.0007 | - | - | - |
-| SLEEP->X | tt_027C_1v80 | 0.178 / 0.225 | 0.134 / 0.088 | 0.0213 / -0.0033 | - | - | - |
-| SLEEP->X | ss_125C_1v60 | 0.252 / 0.328 | 0.181 / 0.146 | 0.0171 / -0.0023 | - | - | - |
+| A->X | tt_027C_1v80 | 0.195 / 0.240 | 0.149 / 0.090 | 0.0220 / -0.0016 | - | - | - |
+| A->X | ss_125C_1v60 | 0.273 / 0.350 | 0.199 / 0.149 | 0.0179 / -0.0010 | - | - | - |
+| SLEEP->X | tt_027C_1v80 | 0.184 / 0.222 | 0.149 / 0.090 | 0.0206 / -0.0035 | - | - | - |
+| SLEEP->X | ss_125C_1v60 | 0.258 / 0.323 | 0.197 / 0.149 | 0.0166 / -0.0025 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -33,7 +33,7 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `!SLEEP` | positive_unate | tt_027C_1v80 | 0.189 / 0.242 | 0.135 / 0.088 |
-| A->X | `!SLEEP` | positive_unate | ss_125C_1v60 | 0.267 / 0.357 | 0.182 / 0.146 |
-| SLEEP->X | `!A` | positive_unate | tt_027C_1v80 | 0.178 / 0.225 | 0.134 / 0.088 |
-| SLEEP->X | `!A` | positive_unate | ss_125C_1v60 | 0.252 / 0.328 | 0.181 / 0.146 |
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80 | 0.195 / 0.240 | 0.149 / 0.090 |
+| A->X | `!SLEEP` | positive_unate | ss_125C_1v60 | 0.273 / 0.350 | 0.199 / 0.149 |
+| SLEEP->X | `!A` | positive_unate | tt_027C_1v80 | 0.184 / 0.222 | 0.149 / 0.090 |
+| SLEEP->X | `!A` | positive_unate | ss_125C_1v60 | 0.258 / 0.323 | 0.197 / 0.149 |

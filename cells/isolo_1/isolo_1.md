@@ -13,8 +13,8 @@ Isolation cell clamping low, X = A & !SLEEP.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00199 | 0.00197 |
-| SLEEP | input | 0.00190 | 0.00187 |
+| A | input | 0.00195 | 0.00192 |
+| SLEEP | input | 0.00201 | 0.00198 |
 | X | output | - | - |
 
 Leakage (average over input states): 0.0112 nW at tt_027C_1v80, 0.0469 nW at ss_125C_1v60.
@@ -22,10 +22,10 @@ Leakage (average over input states): 0.0112 nW at tt_027C_1v80, 0.0469 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.299 / 0.181 | 0.279 / 0.084 | 0.0236 / -0.0021 | - | - | - |
-| A->X | ss_125C_1v60 | 0.428 / 0.258 | 0.387 / 0.144 | 0.0190 / -0.0012 | - | - | - |
-| SLEEP->X | tt_027C_1v80 | 0.259 / 0.109 | 0.279 / 0.081 | 0.0220 / -0.0155 | - | - | - |
-| SLEEP->X | ss_125C_1v60 | 0.344 / 0.160 | 0.388 / 0.131 | 0.0176 / -0.0121 | - | - | - |
+| A->X | tt_027C_1v80 | 0.312 / 0.182 | 0.302 / 0.087 | 0.0238 / -0.0025 | - | - | - |
+| A->X | ss_125C_1v60 | 0.442 / 0.259 | 0.415 / 0.150 | 0.0191 / -0.0016 | - | - | - |
+| SLEEP->X | tt_027C_1v80 | 0.275 / 0.112 | 0.302 / 0.084 | 0.0231 / -0.0155 | - | - | - |
+| SLEEP->X | ss_125C_1v60 | 0.363 / 0.164 | 0.415 / 0.136 | 0.0185 / -0.0121 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -33,7 +33,7 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `!SLEEP` | positive_unate | tt_027C_1v80 | 0.299 / 0.181 | 0.279 / 0.084 |
-| A->X | `!SLEEP` | positive_unate | ss_125C_1v60 | 0.428 / 0.258 | 0.387 / 0.144 |
-| SLEEP->X | `A` | negative_unate | tt_027C_1v80 | 0.259 / 0.109 | 0.279 / 0.081 |
-| SLEEP->X | `A` | negative_unate | ss_125C_1v60 | 0.344 / 0.160 | 0.388 / 0.131 |
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80 | 0.312 / 0.182 | 0.302 / 0.087 |
+| A->X | `!SLEEP` | positive_unate | ss_125C_1v60 | 0.442 / 0.259 | 0.415 / 0.150 |
+| SLEEP->X | `A` | negative_unate | tt_027C_1v80 | 0.275 / 0.112 | 0.302 / 0.084 |
+| SLEEP->X | `A` | negative_unate | ss_125C_1v60 | 0.363 / 0.164 | 0.415 / 0.136 |

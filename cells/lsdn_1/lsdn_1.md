@@ -13,7 +13,7 @@ Level down-shifter, X = A (A in the VPWR domain, X in the VDDL domain).
 
 | Pin | Direction | Cap tt_027C_1v80_vddl1v00 (pF) | Cap tt_027C_1v80_vddl1v20 (pF) | Cap tt_027C_1v80_vddl1v40 (pF) | Cap tt_027C_1v80_vddl1v60 (pF) | Cap tt_027C_1v80_vddl1v80 (pF) | Cap ss_125C_1v60_vddl1v00 (pF) | Cap ss_125C_1v60_vddl1v20 (pF) | Cap ss_125C_1v60_vddl1v40 (pF) | Cap ss_125C_1v60_vddl1v60 (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A | input | 0.00180 | 0.00186 | 0.00195 | 0.00205 | 0.00217 | 0.00180 | 0.00190 | 0.00202 | 0.00214 |
+| A | input | 0.00181 | 0.00185 | 0.00193 | 0.00201 | 0.00211 | 0.00179 | 0.00188 | 0.00198 | 0.00209 |
 | X | output | - | - | - | - | - | - | - | - | - |
 
 Leakage (average over input states): 0.0021 nW at tt_027C_1v80_vddl1v00, 0.0032 nW at tt_027C_1v80_vddl1v20, 0.0045 nW at tt_027C_1v80_vddl1v40, 0.0063 nW at tt_027C_1v80_vddl1v60, 0.0093 nW at tt_027C_1v80_vddl1v80, 0.0238 nW at ss_125C_1v60_vddl1v00, 0.0293 nW at ss_125C_1v60_vddl1v20, 0.0351 nW at ss_125C_1v60_vddl1v40, 0.0435 nW at ss_125C_1v60_vddl1v60.
@@ -21,15 +21,15 @@ Leakage (average over input states): 0.0021 nW at tt_027C_1v80_vddl1v00, 0.0032 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80_vddl1v00 | 1.034 / 0.955 | 1.273 / 0.349 | 0.0060 / -0.0003 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v20 | 0.371 / 0.393 | 0.384 / 0.163 | 0.0090 / -0.0008 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v40 | 0.235 / 0.260 | 0.207 / 0.111 | 0.0125 / -0.0013 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v60 | 0.185 / 0.202 | 0.144 / 0.088 | 0.0164 / -0.0019 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v80 | 0.163 / 0.167 | 0.115 / 0.076 | 0.0208 / -0.0026 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v00 | 0.687 / 0.851 | 0.719 / 0.486 | 0.0064 / -0.0003 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v20 | 0.372 / 0.439 | 0.329 / 0.242 | 0.0094 / -0.0007 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v40 | 0.273 / 0.303 | 0.207 / 0.166 | 0.0128 / -0.0012 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v60 | 0.230 / 0.236 | 0.153 / 0.131 | 0.0168 / -0.0017 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v00 | 1.058 / 0.905 | 1.319 / 0.352 | 0.0059 / -0.0005 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v20 | 0.382 / 0.383 | 0.405 / 0.167 | 0.0089 / -0.0010 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v40 | 0.242 / 0.257 | 0.222 / 0.115 | 0.0123 / -0.0016 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v60 | 0.191 / 0.201 | 0.156 / 0.092 | 0.0163 / -0.0024 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v80 | 0.167 / 0.167 | 0.125 / 0.079 | 0.0207 / -0.0032 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v00 | 0.700 / 0.824 | 0.747 / 0.495 | 0.0062 / -0.0005 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v20 | 0.379 / 0.431 | 0.347 / 0.248 | 0.0092 / -0.0010 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v40 | 0.278 / 0.300 | 0.221 / 0.171 | 0.0127 / -0.0015 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v60 | 0.234 / 0.235 | 0.165 / 0.135 | 0.0167 / -0.0022 | - | - | - |
 
 Each corner's name ends in the VDDL it was characterized at (`_vddl1v20`: 1.20 V; never above VPWR), from that corner's own Liberty file; inputs in the VDDL domain swing to VDDL, and a pin's delay and slew thresholds are fractions of its own domain's supply. Energy is the energy of both supplies (VPWR and VDDL) per output transition minus 1/2 C V^2 of the load at the output's supply (the kit's convention).
 
@@ -37,12 +37,12 @@ Each corner's name ends in the VDDL it was characterized at (`_vddl1v20`: 1.20 V
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v00 | 1.034 / 0.955 | 1.273 / 0.349 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v20 | 0.371 / 0.393 | 0.384 / 0.163 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v40 | 0.235 / 0.260 | 0.207 / 0.111 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v60 | 0.185 / 0.202 | 0.144 / 0.088 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v80 | 0.163 / 0.167 | 0.115 / 0.076 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v00 | 0.687 / 0.851 | 0.719 / 0.486 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v20 | 0.372 / 0.439 | 0.329 / 0.242 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v40 | 0.273 / 0.303 | 0.207 / 0.166 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v60 | 0.230 / 0.236 | 0.153 / 0.131 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v00 | 1.058 / 0.905 | 1.319 / 0.352 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v20 | 0.382 / 0.383 | 0.405 / 0.167 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v40 | 0.242 / 0.257 | 0.222 / 0.115 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v60 | 0.191 / 0.201 | 0.156 / 0.092 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v80 | 0.167 / 0.167 | 0.125 / 0.079 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v00 | 0.700 / 0.824 | 0.747 / 0.495 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v20 | 0.379 / 0.431 | 0.347 / 0.248 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v40 | 0.278 / 0.300 | 0.221 / 0.171 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v60 | 0.234 / 0.235 | 0.165 / 0.135 |

@@ -13,8 +13,8 @@ Level up-shifter with isolation clamp, X = A & !SLEEP (A in the
 
 | Pin | Direction | Cap tt_027C_1v80_vddl1v00 (pF) | Cap tt_027C_1v80_vddl1v20 (pF) | Cap tt_027C_1v80_vddl1v40 (pF) | Cap tt_027C_1v80_vddl1v60 (pF) | Cap tt_027C_1v80_vddl1v80 (pF) | Cap ss_125C_1v60_vddl1v00 (pF) | Cap ss_125C_1v60_vddl1v20 (pF) | Cap ss_125C_1v60_vddl1v40 (pF) | Cap ss_125C_1v60_vddl1v60 (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A | input | 0.00437 | 0.00448 | 0.00458 | 0.00466 | 0.00472 | 0.00437 | 0.00446 | 0.00455 | 0.00463 |
-| SLEEP | input | 0.00217 | 0.00217 | 0.00217 | 0.00217 | 0.00217 | 0.00214 | 0.00214 | 0.00214 | 0.00214 |
+| A | input | 0.00440 | 0.00452 | 0.00462 | 0.00470 | 0.00476 | 0.00440 | 0.00451 | 0.00460 | 0.00467 |
+| SLEEP | input | 0.00228 | 0.00228 | 0.00228 | 0.00228 | 0.00228 | 0.00225 | 0.00225 | 0.00225 | 0.00225 |
 | X | output | - | - | - | - | - | - | - | - | - |
 
 Leakage (average over input states): 0.0220 nW at tt_027C_1v80_vddl1v00, 0.0224 nW at tt_027C_1v80_vddl1v20, 0.0230 nW at tt_027C_1v80_vddl1v40, 0.0239 nW at tt_027C_1v80_vddl1v60, 0.0257 nW at tt_027C_1v80_vddl1v80, 0.1123 nW at ss_125C_1v60_vddl1v00, 0.1165 nW at ss_125C_1v60_vddl1v20, 0.1213 nW at ss_125C_1v60_vddl1v40, 0.1267 nW at ss_125C_1v60_vddl1v60.
@@ -22,24 +22,24 @@ Leakage (average over input states): 0.0220 nW at tt_027C_1v80_vddl1v00, 0.0224 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80_vddl1v00 | 0.510 / 1.399 | 0.288 / 0.074 | 0.0577 / 0.0557 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v20 | 0.347 / 0.558 | 0.286 / 0.073 | 0.0451 / 0.0266 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v40 | 0.314 / 0.413 | 0.286 / 0.073 | 0.0435 / 0.0246 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v60 | 0.294 / 0.360 | 0.286 / 0.073 | 0.0426 / 0.0259 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v80 | 0.278 / 0.332 | 0.286 / 0.073 | 0.0417 / 0.0286 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v00 | 0.577 / 1.098 | 0.401 / 0.116 | 0.0407 / 0.0274 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v20 | 0.448 / 0.666 | 0.399 / 0.116 | 0.0352 / 0.0203 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v40 | 0.414 / 0.553 | 0.398 / 0.116 | 0.0341 / 0.0209 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v60 | 0.393 / 0.503 | 0.398 / 0.116 | 0.0335 / 0.0230 | - | - | - |
-| SLEEP->X | tt_027C_1v80_vddl1v00 | 0.282 / 0.090 | 0.286 / 0.063 | 0.0248 / -0.0143 | - | - | - |
-| SLEEP->X | tt_027C_1v80_vddl1v20 | 0.282 / 0.090 | 0.286 / 0.063 | 0.0247 / -0.0142 | - | - | - |
-| SLEEP->X | tt_027C_1v80_vddl1v40 | 0.282 / 0.090 | 0.286 / 0.063 | 0.0247 / -0.0142 | - | - | - |
-| SLEEP->X | tt_027C_1v80_vddl1v60 | 0.282 / 0.090 | 0.285 / 0.063 | 0.0247 / -0.0142 | - | - | - |
-| SLEEP->X | tt_027C_1v80_vddl1v80 | 0.281 / 0.090 | 0.285 / 0.063 | 0.0247 / -0.0142 | - | - | - |
-| SLEEP->X | ss_125C_1v60_vddl1v00 | 0.382 / 0.121 | 0.399 / 0.086 | 0.0199 / -0.0110 | - | - | - |
-| SLEEP->X | ss_125C_1v60_vddl1v20 | 0.381 / 0.121 | 0.398 / 0.086 | 0.0199 / -0.0109 | - | - | - |
-| SLEEP->X | ss_125C_1v60_vddl1v40 | 0.381 / 0.121 | 0.398 / 0.086 | 0.0198 / -0.0109 | - | - | - |
-| SLEEP->X | ss_125C_1v60_vddl1v60 | 0.381 / 0.121 | 0.398 / 0.086 | 0.0198 / -0.0109 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v00 | 0.527 / 1.301 | 0.311 / 0.081 | 0.0539 / 0.0457 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v20 | 0.365 / 0.550 | 0.310 / 0.081 | 0.0425 / 0.0223 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v40 | 0.332 / 0.417 | 0.310 / 0.081 | 0.0410 / 0.0210 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v60 | 0.311 / 0.367 | 0.310 / 0.081 | 0.0401 / 0.0225 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v80 | 0.296 / 0.341 | 0.310 / 0.081 | 0.0393 / 0.0253 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v00 | 0.592 / 1.038 | 0.428 / 0.124 | 0.0378 / 0.0226 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v20 | 0.466 / 0.654 | 0.427 / 0.124 | 0.0330 / 0.0173 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v40 | 0.432 / 0.550 | 0.427 / 0.124 | 0.0320 / 0.0181 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v60 | 0.411 / 0.505 | 0.427 / 0.124 | 0.0314 / 0.0203 | - | - | - |
+| SLEEP->X | tt_027C_1v80_vddl1v00 | 0.301 / 0.097 | 0.310 / 0.071 | 0.0261 / -0.0143 | - | - | - |
+| SLEEP->X | tt_027C_1v80_vddl1v20 | 0.300 / 0.097 | 0.310 / 0.070 | 0.0260 / -0.0143 | - | - | - |
+| SLEEP->X | tt_027C_1v80_vddl1v40 | 0.300 / 0.097 | 0.309 / 0.070 | 0.0260 / -0.0142 | - | - | - |
+| SLEEP->X | tt_027C_1v80_vddl1v60 | 0.300 / 0.097 | 0.309 / 0.070 | 0.0260 / -0.0142 | - | - | - |
+| SLEEP->X | tt_027C_1v80_vddl1v80 | 0.300 / 0.097 | 0.309 / 0.070 | 0.0260 / -0.0142 | - | - | - |
+| SLEEP->X | ss_125C_1v60_vddl1v00 | 0.404 / 0.129 | 0.427 / 0.097 | 0.0209 / -0.0110 | - | - | - |
+| SLEEP->X | ss_125C_1v60_vddl1v20 | 0.404 / 0.129 | 0.426 / 0.097 | 0.0209 / -0.0110 | - | - | - |
+| SLEEP->X | ss_125C_1v60_vddl1v40 | 0.403 / 0.129 | 0.426 / 0.097 | 0.0208 / -0.0109 | - | - | - |
+| SLEEP->X | ss_125C_1v60_vddl1v60 | 0.403 / 0.129 | 0.426 / 0.097 | 0.0208 / -0.0109 | - | - | - |
 
 Each corner's name ends in the VDDL it was characterized at (`_vddl1v20`: 1.20 V; never above VPWR), from that corner's own Liberty file; inputs in the VDDL domain swing to VDDL, and a pin's delay and slew thresholds are fractions of its own domain's supply. Energy is the energy of both supplies (VPWR and VDDL) per output transition minus 1/2 C V^2 of the load at the output's supply (the kit's convention).
 
@@ -47,21 +47,21 @@ Each corner's name ends in the VDDL it was characterized at (`_vddl1v20`: 1.20 V
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `!SLEEP` | positive_unate | tt_027C_1v80_vddl1v00 | 0.510 / 1.399 | 0.288 / 0.074 |
-| A->X | `!SLEEP` | positive_unate | tt_027C_1v80_vddl1v20 | 0.347 / 0.558 | 0.286 / 0.073 |
-| A->X | `!SLEEP` | positive_unate | tt_027C_1v80_vddl1v40 | 0.314 / 0.413 | 0.286 / 0.073 |
-| A->X | `!SLEEP` | positive_unate | tt_027C_1v80_vddl1v60 | 0.294 / 0.360 | 0.286 / 0.073 |
-| A->X | `!SLEEP` | positive_unate | tt_027C_1v80_vddl1v80 | 0.278 / 0.332 | 0.286 / 0.073 |
-| A->X | `!SLEEP` | positive_unate | ss_125C_1v60_vddl1v00 | 0.577 / 1.098 | 0.401 / 0.116 |
-| A->X | `!SLEEP` | positive_unate | ss_125C_1v60_vddl1v20 | 0.448 / 0.666 | 0.399 / 0.116 |
-| A->X | `!SLEEP` | positive_unate | ss_125C_1v60_vddl1v40 | 0.414 / 0.553 | 0.398 / 0.116 |
-| A->X | `!SLEEP` | positive_unate | ss_125C_1v60_vddl1v60 | 0.393 / 0.503 | 0.398 / 0.116 |
-| SLEEP->X | `A` | negative_unate | tt_027C_1v80_vddl1v00 | 0.282 / 0.090 | 0.286 / 0.063 |
-| SLEEP->X | `A` | negative_unate | tt_027C_1v80_vddl1v20 | 0.282 / 0.090 | 0.286 / 0.063 |
-| SLEEP->X | `A` | negative_unate | tt_027C_1v80_vddl1v40 | 0.282 / 0.090 | 0.286 / 0.063 |
-| SLEEP->X | `A` | negative_unate | tt_027C_1v80_vddl1v60 | 0.282 / 0.090 | 0.285 / 0.063 |
-| SLEEP->X | `A` | negative_unate | tt_027C_1v80_vddl1v80 | 0.281 / 0.090 | 0.285 / 0.063 |
-| SLEEP->X | `A` | negative_unate | ss_125C_1v60_vddl1v00 | 0.382 / 0.121 | 0.399 / 0.086 |
-| SLEEP->X | `A` | negative_unate | ss_125C_1v60_vddl1v20 | 0.381 / 0.121 | 0.398 / 0.086 |
-| SLEEP->X | `A` | negative_unate | ss_125C_1v60_vddl1v40 | 0.381 / 0.121 | 0.398 / 0.086 |
-| SLEEP->X | `A` | negative_unate | ss_125C_1v60_vddl1v60 | 0.381 / 0.121 | 0.398 / 0.086 |
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80_vddl1v00 | 0.527 / 1.301 | 0.311 / 0.081 |
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80_vddl1v20 | 0.365 / 0.550 | 0.310 / 0.081 |
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80_vddl1v40 | 0.332 / 0.417 | 0.310 / 0.081 |
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80_vddl1v60 | 0.311 / 0.367 | 0.310 / 0.081 |
+| A->X | `!SLEEP` | positive_unate | tt_027C_1v80_vddl1v80 | 0.296 / 0.341 | 0.310 / 0.081 |
+| A->X | `!SLEEP` | positive_unate | ss_125C_1v60_vddl1v00 | 0.592 / 1.038 | 0.428 / 0.124 |
+| A->X | `!SLEEP` | positive_unate | ss_125C_1v60_vddl1v20 | 0.466 / 0.654 | 0.427 / 0.124 |
+| A->X | `!SLEEP` | positive_unate | ss_125C_1v60_vddl1v40 | 0.432 / 0.550 | 0.427 / 0.124 |
+| A->X | `!SLEEP` | positive_unate | ss_125C_1v60_vddl1v60 | 0.411 / 0.505 | 0.427 / 0.124 |
+| SLEEP->X | `A` | negative_unate | tt_027C_1v80_vddl1v00 | 0.301 / 0.097 | 0.310 / 0.071 |
+| SLEEP->X | `A` | negative_unate | tt_027C_1v80_vddl1v20 | 0.300 / 0.097 | 0.310 / 0.070 |
+| SLEEP->X | `A` | negative_unate | tt_027C_1v80_vddl1v40 | 0.300 / 0.097 | 0.309 / 0.070 |
+| SLEEP->X | `A` | negative_unate | tt_027C_1v80_vddl1v60 | 0.300 / 0.097 | 0.309 / 0.070 |
+| SLEEP->X | `A` | negative_unate | tt_027C_1v80_vddl1v80 | 0.300 / 0.097 | 0.309 / 0.070 |
+| SLEEP->X | `A` | negative_unate | ss_125C_1v60_vddl1v00 | 0.404 / 0.129 | 0.427 / 0.097 |
+| SLEEP->X | `A` | negative_unate | ss_125C_1v60_vddl1v20 | 0.404 / 0.129 | 0.426 / 0.097 |
+| SLEEP->X | `A` | negative_unate | ss_125C_1v60_vddl1v40 | 0.403 / 0.129 | 0.426 / 0.097 |
+| SLEEP->X | `A` | negative_unate | ss_125C_1v60_vddl1v60 | 0.403 / 0.129 | 0.426 / 0.097 |

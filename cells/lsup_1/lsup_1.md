@@ -13,7 +13,7 @@ Level up-shifter, X = A (A in the VDDL domain, X in the VPWR domain).
 
 | Pin | Direction | Cap tt_027C_1v80_vddl1v00 (pF) | Cap tt_027C_1v80_vddl1v20 (pF) | Cap tt_027C_1v80_vddl1v40 (pF) | Cap tt_027C_1v80_vddl1v60 (pF) | Cap tt_027C_1v80_vddl1v80 (pF) | Cap ss_125C_1v60_vddl1v00 (pF) | Cap ss_125C_1v60_vddl1v20 (pF) | Cap ss_125C_1v60_vddl1v40 (pF) | Cap ss_125C_1v60_vddl1v60 (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A | input | 0.00436 | 0.00448 | 0.00458 | 0.00466 | 0.00472 | 0.00436 | 0.00447 | 0.00455 | 0.00462 |
+| A | input | 0.00441 | 0.00452 | 0.00462 | 0.00470 | 0.00476 | 0.00440 | 0.00451 | 0.00460 | 0.00467 |
 | X | output | - | - | - | - | - | - | - | - | - |
 
 Leakage (average over input states): 0.0200 nW at tt_027C_1v80_vddl1v00, 0.0204 nW at tt_027C_1v80_vddl1v20, 0.0210 nW at tt_027C_1v80_vddl1v40, 0.0219 nW at tt_027C_1v80_vddl1v60, 0.0236 nW at tt_027C_1v80_vddl1v80, 0.1081 nW at ss_125C_1v60_vddl1v00, 0.1124 nW at ss_125C_1v60_vddl1v20, 0.1172 nW at ss_125C_1v60_vddl1v40, 0.1226 nW at ss_125C_1v60_vddl1v60.
@@ -21,15 +21,15 @@ Leakage (average over input states): 0.0200 nW at tt_027C_1v80_vddl1v00, 0.0204 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80_vddl1v00 | 0.409 / 1.395 | 0.151 / 0.072 | 0.0566 / 0.0548 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v20 | 0.234 / 0.553 | 0.139 / 0.071 | 0.0439 / 0.0256 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v40 | 0.201 / 0.408 | 0.138 / 0.071 | 0.0423 / 0.0235 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v60 | 0.180 / 0.355 | 0.138 / 0.071 | 0.0414 / 0.0249 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v80 | 0.163 / 0.327 | 0.137 / 0.071 | 0.0406 / 0.0276 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v00 | 0.425 / 1.091 | 0.198 / 0.113 | 0.0398 / 0.0266 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v20 | 0.284 / 0.658 | 0.189 / 0.112 | 0.0342 / 0.0195 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v40 | 0.248 / 0.545 | 0.187 / 0.112 | 0.0331 / 0.0201 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v60 | 0.226 / 0.496 | 0.186 / 0.112 | 0.0325 / 0.0222 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v00 | 0.420 / 1.296 | 0.161 / 0.079 | 0.0523 / 0.0450 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v20 | 0.250 / 0.544 | 0.154 / 0.079 | 0.0408 / 0.0216 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v40 | 0.215 / 0.411 | 0.153 / 0.079 | 0.0394 / 0.0203 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v60 | 0.194 / 0.362 | 0.153 / 0.079 | 0.0385 / 0.0218 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v80 | 0.178 / 0.335 | 0.152 / 0.079 | 0.0378 / 0.0246 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v00 | 0.434 / 1.029 | 0.210 / 0.121 | 0.0365 / 0.0220 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v20 | 0.299 / 0.645 | 0.205 / 0.121 | 0.0317 / 0.0167 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v40 | 0.263 / 0.541 | 0.203 / 0.121 | 0.0307 / 0.0175 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v60 | 0.242 / 0.496 | 0.203 / 0.121 | 0.0301 / 0.0197 | - | - | - |
 
 Each corner's name ends in the VDDL it was characterized at (`_vddl1v20`: 1.20 V; never above VPWR), from that corner's own Liberty file; inputs in the VDDL domain swing to VDDL, and a pin's delay and slew thresholds are fractions of its own domain's supply. Energy is the energy of both supplies (VPWR and VDDL) per output transition minus 1/2 C V^2 of the load at the output's supply (the kit's convention).
 
@@ -37,12 +37,12 @@ Each corner's name ends in the VDDL it was characterized at (`_vddl1v20`: 1.20 V
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v00 | 0.409 / 1.395 | 0.151 / 0.072 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v20 | 0.234 / 0.553 | 0.139 / 0.071 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v40 | 0.201 / 0.408 | 0.138 / 0.071 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v60 | 0.180 / 0.355 | 0.138 / 0.071 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v80 | 0.163 / 0.327 | 0.137 / 0.071 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v00 | 0.425 / 1.091 | 0.198 / 0.113 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v20 | 0.284 / 0.658 | 0.189 / 0.112 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v40 | 0.248 / 0.545 | 0.187 / 0.112 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v60 | 0.226 / 0.496 | 0.186 / 0.112 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v00 | 0.420 / 1.296 | 0.161 / 0.079 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v20 | 0.250 / 0.544 | 0.154 / 0.079 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v40 | 0.215 / 0.411 | 0.153 / 0.079 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v60 | 0.194 / 0.362 | 0.153 / 0.079 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v80 | 0.178 / 0.335 | 0.152 / 0.079 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v00 | 0.434 / 1.029 | 0.210 / 0.121 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v20 | 0.299 / 0.645 | 0.205 / 0.121 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v40 | 0.263 / 0.541 | 0.203 / 0.121 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v60 | 0.242 / 0.496 | 0.203 / 0.121 |

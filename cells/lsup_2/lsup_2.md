@@ -13,7 +13,7 @@ Level up-shifter with twice the output drive, X = A (A in the VDDL domain, X in 
 
 | Pin | Direction | Cap tt_027C_1v80_vddl1v00 (pF) | Cap tt_027C_1v80_vddl1v20 (pF) | Cap tt_027C_1v80_vddl1v40 (pF) | Cap tt_027C_1v80_vddl1v60 (pF) | Cap tt_027C_1v80_vddl1v80 (pF) | Cap ss_125C_1v60_vddl1v00 (pF) | Cap ss_125C_1v60_vddl1v20 (pF) | Cap ss_125C_1v60_vddl1v40 (pF) | Cap ss_125C_1v60_vddl1v60 (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| A | input | 0.00436 | 0.00448 | 0.00458 | 0.00466 | 0.00472 | 0.00436 | 0.00447 | 0.00455 | 0.00462 |
+| A | input | 0.00440 | 0.00452 | 0.00462 | 0.00470 | 0.00476 | 0.00440 | 0.00451 | 0.00460 | 0.00467 |
 | X | output | - | - | - | - | - | - | - | - | - |
 
 Leakage (average over input states): 0.0246 nW at tt_027C_1v80_vddl1v00, 0.0251 nW at tt_027C_1v80_vddl1v20, 0.0257 nW at tt_027C_1v80_vddl1v40, 0.0265 nW at tt_027C_1v80_vddl1v60, 0.0283 nW at tt_027C_1v80_vddl1v80, 0.1130 nW at ss_125C_1v60_vddl1v00, 0.1173 nW at ss_125C_1v60_vddl1v20, 0.1220 nW at ss_125C_1v60_vddl1v40, 0.1275 nW at ss_125C_1v60_vddl1v60.
@@ -21,15 +21,15 @@ Leakage (average over input states): 0.0246 nW at tt_027C_1v80_vddl1v00, 0.0251 
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80_vddl1v00 | 0.424 / 1.408 | 0.122 / 0.060 | 0.0674 / 0.0602 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v20 | 0.205 / 0.569 | 0.079 / 0.060 | 0.0501 / 0.0316 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v40 | 0.164 / 0.424 | 0.075 / 0.060 | 0.0479 / 0.0297 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v60 | 0.142 / 0.371 | 0.075 / 0.060 | 0.0469 / 0.0311 | - | - | - |
-| A->X | tt_027C_1v80_vddl1v80 | 0.126 / 0.343 | 0.074 / 0.060 | 0.0460 / 0.0338 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v00 | 0.419 / 1.115 | 0.140 / 0.094 | 0.0468 / 0.0308 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v20 | 0.240 / 0.687 | 0.107 / 0.093 | 0.0392 / 0.0242 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v40 | 0.197 / 0.573 | 0.103 / 0.093 | 0.0377 / 0.0248 | - | - | - |
-| A->X | ss_125C_1v60_vddl1v60 | 0.174 / 0.524 | 0.102 / 0.093 | 0.0369 / 0.0270 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v00 | 0.431 / 1.311 | 0.121 / 0.066 | 0.0619 / 0.0505 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v20 | 0.219 / 0.562 | 0.089 / 0.066 | 0.0469 / 0.0275 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v40 | 0.177 / 0.429 | 0.086 / 0.066 | 0.0447 / 0.0263 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v60 | 0.155 / 0.380 | 0.085 / 0.066 | 0.0438 / 0.0279 | - | - | - |
+| A->X | tt_027C_1v80_vddl1v80 | 0.138 / 0.354 | 0.085 / 0.066 | 0.0430 / 0.0307 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v00 | 0.424 / 1.056 | 0.141 / 0.100 | 0.0428 / 0.0263 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v20 | 0.253 / 0.676 | 0.118 / 0.100 | 0.0364 / 0.0213 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v40 | 0.209 / 0.572 | 0.114 / 0.100 | 0.0351 / 0.0222 | - | - | - |
+| A->X | ss_125C_1v60_vddl1v60 | 0.186 / 0.527 | 0.113 / 0.100 | 0.0344 / 0.0244 | - | - | - |
 
 Each corner's name ends in the VDDL it was characterized at (`_vddl1v20`: 1.20 V; never above VPWR), from that corner's own Liberty file; inputs in the VDDL domain swing to VDDL, and a pin's delay and slew thresholds are fractions of its own domain's supply. Energy is the energy of both supplies (VPWR and VDDL) per output transition minus 1/2 C V^2 of the load at the output's supply (the kit's convention).
 
@@ -37,12 +37,12 @@ Each corner's name ends in the VDDL it was characterized at (`_vddl1v20`: 1.20 V
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v00 | 0.424 / 1.408 | 0.122 / 0.060 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v20 | 0.205 / 0.569 | 0.079 / 0.060 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v40 | 0.164 / 0.424 | 0.075 / 0.060 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v60 | 0.142 / 0.371 | 0.075 / 0.060 |
-| A->X | `` | positive_unate | tt_027C_1v80_vddl1v80 | 0.126 / 0.343 | 0.074 / 0.060 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v00 | 0.419 / 1.115 | 0.140 / 0.094 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v20 | 0.240 / 0.687 | 0.107 / 0.093 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v40 | 0.197 / 0.573 | 0.103 / 0.093 |
-| A->X | `` | positive_unate | ss_125C_1v60_vddl1v60 | 0.174 / 0.524 | 0.102 / 0.093 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v00 | 0.431 / 1.311 | 0.121 / 0.066 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v20 | 0.219 / 0.562 | 0.089 / 0.066 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v40 | 0.177 / 0.429 | 0.086 / 0.066 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v60 | 0.155 / 0.380 | 0.085 / 0.066 |
+| A->X | `` | positive_unate | tt_027C_1v80_vddl1v80 | 0.138 / 0.354 | 0.085 / 0.066 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v00 | 0.424 / 1.056 | 0.141 / 0.100 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v20 | 0.253 / 0.676 | 0.118 / 0.100 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v40 | 0.209 / 0.572 | 0.114 / 0.100 |
+| A->X | `` | positive_unate | ss_125C_1v60_vddl1v60 | 0.186 / 0.527 | 0.113 / 0.100 |

@@ -13,9 +13,9 @@
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A0 | input | 0.00667 | 0.00683 |
-| A1 | input | 0.00637 | 0.00653 |
-| S | input | 0.00494 | 0.00487 |
+| A0 | input | 0.00717 | 0.00733 |
+| A1 | input | 0.00667 | 0.00683 |
+| S | input | 0.00454 | 0.00447 |
 | Y | output | - | - |
 
 Leakage (average over input states): 0.0183 nW at tt_027C_1v80, 0.0815 nW at ss_125C_1v60.
@@ -25,12 +25,12 @@ Kit: `sky130_fd_sc_hd__mux2i_1` (same function) from its Liberty at tt_025C_1v80
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A0->Y | tt_027C_1v80 | 0.212 / 0.137 | 0.178 / 0.067 | 0.0283 / -0.0228 | 0.243 / 0.124 | 0.242 / 0.097 | 0.0220 / -0.0113 |
-| A0->Y | ss_125C_1v60 | 0.287 / 0.195 | 0.249 / 0.098 | 0.0227 / -0.0180 | 0.380 / 0.233 | 0.394 / 0.205 | 0.0178 / -0.0085 |
-| A1->Y | tt_027C_1v80 | 0.209 / 0.141 | 0.178 / 0.066 | 0.0248 / -0.0193 | 0.256 / 0.129 | 0.251 / 0.102 | 0.0220 / -0.0099 |
-| A1->Y | ss_125C_1v60 | 0.281 / 0.201 | 0.249 / 0.098 | 0.0200 / -0.0153 | 0.409 / 0.242 | 0.420 / 0.214 | 0.0177 / -0.0074 |
-| S->Y | tt_027C_1v80 | 0.291 / 0.183 | 0.178 / 0.063 | 0.0377 / -0.0073 | 0.263 / 0.127 | 0.242 / 0.100 | 0.0247 / -0.0102 |
-| S->Y | ss_125C_1v60 | 0.400 / 0.251 | 0.249 / 0.098 | 0.0302 / -0.0056 | 0.410 / 0.247 | 0.394 / 0.213 | 0.0199 / -0.0075 |
+| A0->Y | tt_027C_1v80 | 0.230 / 0.147 | 0.202 / 0.074 | 0.0270 / -0.0210 | 0.243 / 0.124 | 0.242 / 0.097 | 0.0220 / -0.0113 |
+| A0->Y | ss_125C_1v60 | 0.307 / 0.207 | 0.275 / 0.107 | 0.0217 / -0.0167 | 0.380 / 0.233 | 0.394 / 0.205 | 0.0178 / -0.0085 |
+| A1->Y | tt_027C_1v80 | 0.228 / 0.151 | 0.202 / 0.075 | 0.0246 / -0.0185 | 0.256 / 0.129 | 0.251 / 0.102 | 0.0220 / -0.0099 |
+| A1->Y | ss_125C_1v60 | 0.302 / 0.213 | 0.275 / 0.107 | 0.0198 / -0.0148 | 0.409 / 0.242 | 0.420 / 0.214 | 0.0177 / -0.0074 |
+| S->Y | tt_027C_1v80 | 0.311 / 0.192 | 0.203 / 0.071 | 0.0374 / -0.0067 | 0.263 / 0.127 | 0.242 / 0.100 | 0.0247 / -0.0102 |
+| S->Y | ss_125C_1v60 | 0.419 / 0.259 | 0.275 / 0.107 | 0.0299 / -0.0051 | 0.410 / 0.247 | 0.394 / 0.213 | 0.0199 / -0.0075 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -38,17 +38,17 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A0->Y | `!A1&!S` | negative_unate | tt_027C_1v80 | 0.212 / 0.137 | 0.178 / 0.067 |
-| A0->Y | `!A1&!S` | negative_unate | ss_125C_1v60 | 0.287 / 0.195 | 0.249 / 0.098 |
-| A0->Y | `A1&!S` | negative_unate | tt_027C_1v80 | 0.212 / 0.137 | 0.178 / 0.067 |
-| A0->Y | `A1&!S` | negative_unate | ss_125C_1v60 | 0.287 / 0.195 | 0.249 / 0.098 |
-| A1->Y | `!A0&S` | negative_unate | tt_027C_1v80 | 0.209 / 0.141 | 0.178 / 0.066 |
-| A1->Y | `!A0&S` | negative_unate | ss_125C_1v60 | 0.281 / 0.201 | 0.249 / 0.098 |
-| A1->Y | `A0&S` | negative_unate | tt_027C_1v80 | 0.209 / 0.141 | 0.178 / 0.066 |
-| A1->Y | `A0&S` | negative_unate | ss_125C_1v60 | 0.281 / 0.201 | 0.249 / 0.098 |
-| S->Y | `!A0&A1` | negative_unate | tt_027C_1v80 | 0.291 / 0.169 | 0.178 / 0.063 |
-| S->Y | `!A0&A1` | negative_unate | ss_125C_1v60 | 0.400 / 0.248 | 0.249 / 0.098 |
-| S->Y | `A0&!A1` | positive_unate | tt_027C_1v80 | 0.205 / 0.183 | 0.178 / 0.061 |
-| S->Y | `A0&!A1` | positive_unate | ss_125C_1v60 | 0.290 / 0.251 | 0.249 / 0.095 |
+| A0->Y | `!A1&!S` | negative_unate | tt_027C_1v80 | 0.230 / 0.147 | 0.202 / 0.074 |
+| A0->Y | `!A1&!S` | negative_unate | ss_125C_1v60 | 0.307 / 0.207 | 0.275 / 0.107 |
+| A0->Y | `A1&!S` | negative_unate | tt_027C_1v80 | 0.230 / 0.147 | 0.202 / 0.074 |
+| A0->Y | `A1&!S` | negative_unate | ss_125C_1v60 | 0.306 / 0.207 | 0.275 / 0.107 |
+| A1->Y | `!A0&S` | negative_unate | tt_027C_1v80 | 0.227 / 0.151 | 0.202 / 0.075 |
+| A1->Y | `!A0&S` | negative_unate | ss_125C_1v60 | 0.302 / 0.213 | 0.275 / 0.107 |
+| A1->Y | `A0&S` | negative_unate | tt_027C_1v80 | 0.228 / 0.151 | 0.202 / 0.075 |
+| A1->Y | `A0&S` | negative_unate | ss_125C_1v60 | 0.302 / 0.213 | 0.275 / 0.107 |
+| S->Y | `!A0&A1` | negative_unate | tt_027C_1v80 | 0.311 / 0.181 | 0.203 / 0.071 |
+| S->Y | `!A0&A1` | negative_unate | ss_125C_1v60 | 0.419 / 0.258 | 0.275 / 0.107 |
+| S->Y | `A0&!A1` | positive_unate | tt_027C_1v80 | 0.220 / 0.192 | 0.202 / 0.070 |
+| S->Y | `A0&!A1` | positive_unate | ss_125C_1v60 | 0.304 / 0.259 | 0.275 / 0.105 |
 
 **S->Y is non_unate** in this cell. Simulation of each side state gives negative_unate when `!A0&A1`, positive_unate when `A0&!A1`: by the function `Y = (!A0&!S)|(!A1&S)`, with `!A0&A1` a rising S takes Y from 1 to 0, and with `A0&!A1` a rising S takes Y from 0 to 1. Which way Y moves on an edge of S depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__mux2i_1` (a different circuit) lists S->Y as 2 timing groups: negative_unate, positive_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.

@@ -14,9 +14,9 @@ Transmission gate. Y follows A while EN=1 and EN_B=0, else Y floats.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00347 | 0.00361 |
-| EN | input | 0.00083 | 0.00083 |
-| EN_B | input | 0.00100 | 0.00097 |
+| A | input | 0.00430 | 0.00443 |
+| EN | input | 0.00094 | 0.00094 |
+| EN_B | input | 0.00120 | 0.00118 |
 | Y | output | - | - |
 
 Leakage (average over input states): 0.0039 nW at tt_027C_1v80, 0.0213 nW at ss_125C_1v60.
@@ -27,5 +27,5 @@ Kit: `sky130_fd_sc_hd__ebufn_1` (the kit has no transmission gate; its nearest t
 
 | Path | Corner | R_on at 0 / VDD/2 / VDD (kohm) | Delay | Transition | Levels passed (V) | Kit delay | Kit transition |
 |---|---|---|---|---|---|---|---|
-| A->Y (EN=1) | tt_027C_1v80 | 2.35 / 30.75 / 6.99 | 0.094 / 0.088 | 0.223 / 0.109 | 1.800 / 0.000 | 0.229 / 0.184 | 0.183 / 0.071 |
-| A->Y (EN=1) | ss_125C_1v60 | 4.25 / 37.47 / 9.76 | 0.135 / 0.121 | 0.274 / 0.146 | 1.600 / 0.000 | 0.382 / 0.327 | 0.304 / 0.154 |
+| A->Y (EN=1) | tt_027C_1v80 | 2.83 / 31.56 / 8.61 | 0.100 / 0.093 | 0.242 / 0.111 | 1.800 / 0.000 | 0.229 / 0.184 | 0.183 / 0.071 |
+| A->Y (EN=1) | ss_125C_1v60 | 4.74 / 38.41 / 11.42 | 0.145 / 0.127 | 0.299 / 0.153 | 1.600 / 0.000 | 0.382 / 0.327 | 0.304 / 0.154 |

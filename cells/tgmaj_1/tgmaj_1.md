@@ -14,10 +14,10 @@ Transmission-gate carry, COUT = A.HN + CIN.H, i.e. COUT = H ? CIN : A.
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00415 | 0.00433 |
-| CIN | input | 0.00427 | 0.00445 |
-| H | input | 0.00196 | 0.00193 |
-| HN | input | 0.00202 | 0.00199 |
+| A | input | 0.00518 | 0.00536 |
+| CIN | input | 0.00551 | 0.00569 |
+| H | input | 0.00224 | 0.00220 |
+| HN | input | 0.00231 | 0.00228 |
 | COUT | output | - | - |
 
 Leakage (average over input states): 0.0091 nW at tt_027C_1v80, 0.0263 nW at ss_125C_1v60.
@@ -27,12 +27,12 @@ Kit: `sky130_fd_sc_hd__maj3_1` (carry = majority(A, B, CIN); H has no kit counte
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->COUT | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 | -0.0187 / -0.0122 | 0.218 / 0.416 | 0.111 / 0.097 | 0.0270 / 0.0007 |
-| A->COUT | ss_125C_1v60 | 0.126 / 0.110 | 0.285 / 0.122 | -0.0149 / -0.0094 | 0.389 / 0.863 | 0.184 / 0.210 | 0.0218 / -0.0003 |
-| CIN->COUT | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 | -0.0191 / -0.0117 | 0.228 / 0.415 | 0.111 / 0.096 | 0.0279 / 0.0000 |
-| CIN->COUT | ss_125C_1v60 | 0.126 / 0.109 | 0.285 / 0.122 | -0.0153 / -0.0090 | 0.400 / 0.867 | 0.184 / 0.187 | 0.0226 / 0.0003 |
-| H->COUT | tt_027C_1v80 | 0.129 / 0.095 | 0.169 / 0.074 | -0.0173 / -0.0135 | - | - | - |
-| H->COUT | ss_125C_1v60 | 0.171 / 0.125 | 0.233 / 0.105 | -0.0138 / -0.0106 | - | - | - |
+| A->COUT | tt_027C_1v80 | 0.097 / 0.089 | 0.253 / 0.101 | -0.0187 / -0.0122 | 0.218 / 0.416 | 0.111 / 0.097 | 0.0270 / 0.0007 |
+| A->COUT | ss_125C_1v60 | 0.138 / 0.117 | 0.316 / 0.130 | -0.0149 / -0.0094 | 0.389 / 0.863 | 0.184 / 0.210 | 0.0218 / -0.0003 |
+| CIN->COUT | tt_027C_1v80 | 0.097 / 0.089 | 0.250 / 0.102 | -0.0191 / -0.0117 | 0.228 / 0.415 | 0.111 / 0.096 | 0.0279 / 0.0000 |
+| CIN->COUT | ss_125C_1v60 | 0.136 / 0.116 | 0.314 / 0.130 | -0.0153 / -0.0090 | 0.400 / 0.867 | 0.184 / 0.187 | 0.0226 / 0.0003 |
+| H->COUT | tt_027C_1v80 | 0.138 / 0.101 | 0.197 / 0.081 | -0.0173 / -0.0135 | - | - | - |
+| H->COUT | ss_125C_1v60 | 0.185 / 0.133 | 0.269 / 0.116 | -0.0138 / -0.0106 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -40,17 +40,17 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->COUT | `!CIN&!H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 |
-| A->COUT | `!CIN&!H` | positive_unate | ss_125C_1v60 | 0.126 / 0.110 | 0.285 / 0.122 |
-| A->COUT | `CIN&!H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 |
-| A->COUT | `CIN&!H` | positive_unate | ss_125C_1v60 | 0.126 / 0.110 | 0.285 / 0.122 |
-| CIN->COUT | `!A&H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 |
-| CIN->COUT | `!A&H` | positive_unate | ss_125C_1v60 | 0.126 / 0.109 | 0.285 / 0.122 |
-| CIN->COUT | `A&H` | positive_unate | tt_027C_1v80 | 0.090 / 0.083 | 0.229 / 0.098 |
-| CIN->COUT | `A&H` | positive_unate | ss_125C_1v60 | 0.126 / 0.109 | 0.285 / 0.122 |
-| H->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.129 / 0.095 | 0.168 / 0.074 |
-| H->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.171 / 0.125 | 0.233 / 0.105 |
-| H->COUT | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.129 / 0.094 | 0.169 / 0.074 |
-| H->COUT | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.171 / 0.125 | 0.233 / 0.105 |
+| A->COUT | `!CIN&!H` | positive_unate | tt_027C_1v80 | 0.097 / 0.089 | 0.253 / 0.101 |
+| A->COUT | `!CIN&!H` | positive_unate | ss_125C_1v60 | 0.138 / 0.117 | 0.316 / 0.130 |
+| A->COUT | `CIN&!H` | positive_unate | tt_027C_1v80 | 0.097 / 0.089 | 0.253 / 0.101 |
+| A->COUT | `CIN&!H` | positive_unate | ss_125C_1v60 | 0.138 / 0.117 | 0.316 / 0.130 |
+| CIN->COUT | `!A&H` | positive_unate | tt_027C_1v80 | 0.097 / 0.089 | 0.250 / 0.102 |
+| CIN->COUT | `!A&H` | positive_unate | ss_125C_1v60 | 0.136 / 0.116 | 0.314 / 0.130 |
+| CIN->COUT | `A&H` | positive_unate | tt_027C_1v80 | 0.097 / 0.089 | 0.250 / 0.102 |
+| CIN->COUT | `A&H` | positive_unate | ss_125C_1v60 | 0.136 / 0.116 | 0.313 / 0.130 |
+| H->COUT | `!A&CIN` | positive_unate | tt_027C_1v80 | 0.138 / 0.101 | 0.194 / 0.081 |
+| H->COUT | `!A&CIN` | positive_unate | ss_125C_1v60 | 0.185 / 0.133 | 0.266 / 0.116 |
+| H->COUT | `A&!CIN` | negative_unate | tt_027C_1v80 | 0.138 / 0.100 | 0.197 / 0.081 |
+| H->COUT | `A&!CIN` | negative_unate | ss_125C_1v60 | 0.185 / 0.132 | 0.269 / 0.116 |
 
 **H->COUT is non_unate** in this cell. Simulation of each side state gives positive_unate when `!A&CIN`, negative_unate when `A&!CIN`: by the function `COUT = (CIN&H)|(A&!H)`, with `!A&CIN` a rising H takes COUT from 0 to 1, and with `A&!CIN` a rising H takes COUT from 1 to 0. Which way COUT moves on an edge of H depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.

@@ -14,8 +14,8 @@ DCVSL XOR-XNOR pair, X = A xor B, XN = !(A xor B).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00463 | 0.00453 |
-| B | input | 0.00487 | 0.00480 |
+| A | input | 0.00498 | 0.00489 |
+| B | input | 0.00546 | 0.00539 |
 | X | output | - | - |
 | XN | output | - | - |
 
@@ -26,14 +26,14 @@ Kit: `sky130_fd_sc_hd__xor2_1`, `sky130_fd_sc_hd__xnor2_1` (X against xor2_1, XN
 
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.454 / 0.273 | 0.237 / 0.241 | 0.0735 / 0.0500 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
-| A->X | ss_125C_1v60 | 0.728 / 0.468 | 0.342 / 0.533 | 0.0650 / 0.0526 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
-| B->X | tt_027C_1v80 | 0.431 / 0.250 | 0.237 / 0.223 | 0.0682 / 0.0335 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
-| B->X | ss_125C_1v60 | 0.679 / 0.394 | 0.342 / 0.482 | 0.0596 / 0.0356 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
-| A->XN | tt_027C_1v80 | 0.456 / 0.268 | 0.234 / 0.239 | 0.0725 / 0.0515 | 0.277 / 0.124 | 0.255 / 0.094 | 0.0188 / 0.0069 |
-| A->XN | ss_125C_1v60 | 0.732 / 0.461 | 0.337 / 0.528 | 0.0642 / 0.0547 | 0.432 / 0.235 | 0.416 / 0.195 | 0.0150 / 0.0059 |
-| B->XN | tt_027C_1v80 | 0.424 / 0.253 | 0.234 / 0.215 | 0.0666 / 0.0362 | 0.259 / 0.115 | 0.255 / 0.084 | 0.0200 / 0.0049 |
-| B->XN | ss_125C_1v60 | 0.664 / 0.402 | 0.337 / 0.461 | 0.0577 / 0.0358 | 0.402 / 0.215 | 0.416 / 0.176 | 0.0163 / 0.0039 |
+| A->X | tt_027C_1v80 | 0.546 / 0.296 | 0.289 / 0.291 | 0.0820 / 0.0580 | 0.240 / 0.214 | 0.224 / 0.064 | 0.0337 / -0.0170 |
+| A->X | ss_125C_1v60 | 0.852 / 0.492 | 0.405 / 0.594 | 0.0721 / 0.0585 | 0.399 / 0.368 | 0.364 / 0.120 | 0.0273 / -0.0133 |
+| B->X | tt_027C_1v80 | 0.515 / 0.271 | 0.289 / 0.255 | 0.0755 / 0.0413 | 0.243 / 0.195 | 0.238 / 0.064 | 0.0301 / -0.0154 |
+| B->X | ss_125C_1v60 | 0.795 / 0.426 | 0.405 / 0.517 | 0.0661 / 0.0399 | 0.412 / 0.337 | 0.389 / 0.121 | 0.0247 / -0.0120 |
+| A->XN | tt_027C_1v80 | 0.548 / 0.287 | 0.281 / 0.287 | 0.0805 / 0.0603 | 0.277 / 0.124 | 0.255 / 0.094 | 0.0188 / 0.0069 |
+| A->XN | ss_125C_1v60 | 0.856 / 0.480 | 0.394 / 0.600 | 0.0707 / 0.0612 | 0.432 / 0.235 | 0.416 / 0.195 | 0.0150 / 0.0059 |
+| B->XN | tt_027C_1v80 | 0.506 / 0.272 | 0.281 / 0.246 | 0.0725 / 0.0461 | 0.259 / 0.115 | 0.255 / 0.084 | 0.0200 / 0.0049 |
+| B->XN | ss_125C_1v60 | 0.776 / 0.432 | 0.394 / 0.493 | 0.0630 / 0.0453 | 0.402 / 0.215 | 0.416 / 0.176 | 0.0163 / 0.0039 |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -41,22 +41,22 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `!B` | positive_unate | tt_027C_1v80 | 0.360 / 0.273 | 0.237 / 0.241 |
-| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.597 / 0.468 | 0.342 / 0.521 |
-| A->X | `B` | negative_unate | tt_027C_1v80 | 0.454 / 0.172 | 0.237 / 0.240 |
-| A->X | `B` | negative_unate | ss_125C_1v60 | 0.728 / 0.332 | 0.341 / 0.533 |
-| B->X | `!A` | positive_unate | tt_027C_1v80 | 0.343 / 0.250 | 0.237 / 0.184 |
-| B->X | `!A` | positive_unate | ss_125C_1v60 | 0.541 / 0.394 | 0.341 / 0.360 |
-| B->X | `A` | negative_unate | tt_027C_1v80 | 0.431 / 0.168 | 0.237 / 0.223 |
-| B->X | `A` | negative_unate | ss_125C_1v60 | 0.679 / 0.306 | 0.342 / 0.482 |
-| A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.456 / 0.175 | 0.234 / 0.238 |
-| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.732 / 0.335 | 0.337 / 0.520 |
-| A->XN | `B` | positive_unate | tt_027C_1v80 | 0.357 / 0.268 | 0.234 / 0.239 |
-| A->XN | `B` | positive_unate | ss_125C_1v60 | 0.589 / 0.461 | 0.337 / 0.528 |
-| B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.424 / 0.163 | 0.234 / 0.215 |
-| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.664 / 0.292 | 0.337 / 0.461 |
-| B->XN | `A` | positive_unate | tt_027C_1v80 | 0.349 / 0.253 | 0.234 / 0.190 |
-| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.555 / 0.402 | 0.337 / 0.381 |
+| A->X | `!B` | positive_unate | tt_027C_1v80 | 0.437 / 0.296 | 0.289 / 0.291 |
+| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.698 / 0.492 | 0.404 / 0.594 |
+| A->X | `B` | negative_unate | tt_027C_1v80 | 0.546 / 0.189 | 0.289 / 0.285 |
+| A->X | `B` | negative_unate | ss_125C_1v60 | 0.852 / 0.349 | 0.405 / 0.588 |
+| B->X | `!A` | positive_unate | tt_027C_1v80 | 0.418 / 0.271 | 0.289 / 0.233 |
+| B->X | `!A` | positive_unate | ss_125C_1v60 | 0.644 / 0.426 | 0.405 / 0.447 |
+| B->X | `A` | negative_unate | tt_027C_1v80 | 0.515 / 0.184 | 0.289 / 0.255 |
+| B->X | `A` | negative_unate | ss_125C_1v60 | 0.795 / 0.321 | 0.405 / 0.517 |
+| A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.548 / 0.188 | 0.281 / 0.272 |
+| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.856 / 0.340 | 0.394 / 0.556 |
+| A->XN | `B` | positive_unate | tt_027C_1v80 | 0.442 / 0.287 | 0.281 / 0.287 |
+| A->XN | `B` | positive_unate | ss_125C_1v60 | 0.707 / 0.480 | 0.394 / 0.600 |
+| B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.506 / 0.180 | 0.281 / 0.246 |
+| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.776 / 0.309 | 0.394 / 0.493 |
+| B->XN | `A` | positive_unate | tt_027C_1v80 | 0.421 / 0.272 | 0.281 / 0.240 |
+| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.657 / 0.432 | 0.394 / 0.475 |
 
 **A->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `X = (!A&B)|(A&!B)`, with `!B` a rising A takes X from 0 to 1, and with `B` a rising A takes X from 1 to 0. Which way X moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs. The kit's `sky130_fd_sc_hd__xor2_1` (a different circuit) lists A->X as 2 timing groups: positive_unate, negative_unate; they carry no `when`, so a timing engine cannot tell which state each holds in.
 

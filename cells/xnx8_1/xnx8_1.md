@@ -14,8 +14,8 @@ XOR-XNOR module, X = A xor B, XN = !(A xor B).
 
 | Pin | Direction | Cap tt_027C_1v80 (pF) | Cap ss_125C_1v60 (pF) |
 |---|---|---|---|
-| A | input | 0.00871 | 0.00865 |
-| B | input | 0.00864 | 0.00865 |
+| A | input | 0.01074 | 0.01070 |
+| B | input | 0.01071 | 0.01074 |
 | X | output | - | - |
 | XN | output | - | - |
 
@@ -24,14 +24,14 @@ Leakage (average over input states): 0.0177 nW at tt_027C_1v80, 0.0571 nW at ss_
 **Timing** at input slew 0.122474 ns, output load 0.00952061 pF (the middle point of the 7x7 tables); rise / fall; delay and transition in ns, internal energy in pJ.
 | Arc | Corner | Delay | Transition | Energy | Kit delay | Kit transition | Kit energy |
 |---|---|---|---|---|---|---|---|
-| A->X | tt_027C_1v80 | 0.332 / 0.258 | 0.275 / 0.099 | 0.0486 / 0.0039 | - | - | - |
-| A->X | ss_125C_1v60 | 0.491 / 0.370 | 0.399 / 0.183 | 0.0390 / 0.0033 | - | - | - |
-| B->X | tt_027C_1v80 | 0.343 / 0.242 | 0.275 / 0.097 | 0.0524 / 0.0023 | - | - | - |
-| B->X | ss_125C_1v60 | 0.502 / 0.343 | 0.399 / 0.183 | 0.0423 / 0.0021 | - | - | - |
-| A->XN | tt_027C_1v80 | 0.349 / 0.129 | 0.313 / 0.114 | 0.0332 / 0.0142 | - | - | - |
-| A->XN | ss_125C_1v60 | 0.476 / 0.185 | 0.462 / 0.189 | 0.0264 / 0.0131 | - | - | - |
-| B->XN | tt_027C_1v80 | 0.333 / 0.128 | 0.313 / 0.113 | 0.0316 / 0.0184 | - | - | - |
-| B->XN | ss_125C_1v60 | 0.450 / 0.178 | 0.462 / 0.189 | 0.0252 / 0.0165 | - | - | - |
+| A->X | tt_027C_1v80 | 0.390 / 0.307 | 0.323 / 0.113 | 0.0530 / 0.0070 | - | - | - |
+| A->X | ss_125C_1v60 | 0.568 / 0.438 | 0.459 / 0.207 | 0.0426 / 0.0058 | - | - | - |
+| B->X | tt_027C_1v80 | 0.401 / 0.289 | 0.323 / 0.112 | 0.0568 / 0.0055 | - | - | - |
+| B->X | ss_125C_1v60 | 0.578 / 0.409 | 0.459 / 0.207 | 0.0460 / 0.0046 | - | - | - |
+| A->XN | tt_027C_1v80 | 0.394 / 0.139 | 0.368 / 0.133 | 0.0365 / 0.0184 | - | - | - |
+| A->XN | ss_125C_1v60 | 0.531 / 0.199 | 0.532 / 0.218 | 0.0291 / 0.0166 | - | - | - |
+| B->XN | tt_027C_1v80 | 0.375 / 0.139 | 0.368 / 0.133 | 0.0348 / 0.0226 | - | - | - |
+| B->XN | ss_125C_1v60 | 0.502 / 0.193 | 0.532 / 0.218 | 0.0278 / 0.0200 | - | - | - |
 
 Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the load (the kit's convention); a negative value means VPWR delivered less than the load stores, e.g. because the load was charged through a pass gate by an input's driver.
 
@@ -39,22 +39,22 @@ Energy is the VPWR supply's energy per output transition minus 1/2 C V^2 of the 
 
 | Arc | When | Sense | Corner | Delay | Transition |
 |---|---|---|---|---|---|
-| A->X | `!B` | positive_unate | tt_027C_1v80 | 0.332 / 0.258 | 0.275 / 0.079 |
-| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.491 / 0.370 | 0.399 / 0.120 |
-| A->X | `B` | negative_unate | tt_027C_1v80 | 0.321 / 0.120 | 0.261 / 0.099 |
-| A->X | `B` | negative_unate | ss_125C_1v60 | 0.467 / 0.199 | 0.379 / 0.183 |
-| B->X | `!A` | positive_unate | tt_027C_1v80 | 0.313 / 0.242 | 0.261 / 0.078 |
-| B->X | `!A` | positive_unate | ss_125C_1v60 | 0.460 / 0.343 | 0.379 / 0.120 |
-| B->X | `A` | negative_unate | tt_027C_1v80 | 0.343 / 0.119 | 0.275 / 0.097 |
-| B->X | `A` | negative_unate | ss_125C_1v60 | 0.502 / 0.203 | 0.399 / 0.183 |
-| A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.349 / 0.129 | 0.313 / 0.114 |
-| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.476 / 0.185 | 0.462 / 0.189 |
-| A->XN | `B` | positive_unate | tt_027C_1v80 | 0.120 / 0.127 | 0.303 / 0.108 |
-| A->XN | `B` | positive_unate | ss_125C_1v60 | 0.198 / 0.174 | 0.426 / 0.179 |
-| B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.333 / 0.123 | 0.313 / 0.110 |
-| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.450 / 0.174 | 0.462 / 0.179 |
-| B->XN | `A` | positive_unate | tt_027C_1v80 | 0.119 / 0.128 | 0.302 / 0.113 |
-| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.200 / 0.178 | 0.428 / 0.189 |
+| A->X | `!B` | positive_unate | tt_027C_1v80 | 0.390 / 0.307 | 0.323 / 0.096 |
+| A->X | `!B` | positive_unate | ss_125C_1v60 | 0.568 / 0.438 | 0.459 / 0.143 |
+| A->X | `B` | negative_unate | tt_027C_1v80 | 0.376 / 0.133 | 0.307 / 0.113 |
+| A->X | `B` | negative_unate | ss_125C_1v60 | 0.540 / 0.218 | 0.437 / 0.207 |
+| B->X | `!A` | positive_unate | tt_027C_1v80 | 0.368 / 0.289 | 0.307 / 0.096 |
+| B->X | `!A` | positive_unate | ss_125C_1v60 | 0.533 / 0.409 | 0.437 / 0.142 |
+| B->X | `A` | negative_unate | tt_027C_1v80 | 0.401 / 0.133 | 0.323 / 0.112 |
+| B->X | `A` | negative_unate | ss_125C_1v60 | 0.578 / 0.223 | 0.459 / 0.207 |
+| A->XN | `!B` | negative_unate | tt_027C_1v80 | 0.394 / 0.139 | 0.368 / 0.133 |
+| A->XN | `!B` | negative_unate | ss_125C_1v60 | 0.531 / 0.199 | 0.532 / 0.218 |
+| A->XN | `B` | positive_unate | tt_027C_1v80 | 0.138 / 0.137 | 0.345 / 0.127 |
+| A->XN | `B` | positive_unate | ss_125C_1v60 | 0.227 / 0.189 | 0.485 / 0.207 |
+| B->XN | `!A` | negative_unate | tt_027C_1v80 | 0.375 / 0.133 | 0.368 / 0.128 |
+| B->XN | `!A` | negative_unate | ss_125C_1v60 | 0.502 / 0.189 | 0.532 / 0.207 |
+| B->XN | `A` | positive_unate | tt_027C_1v80 | 0.138 / 0.139 | 0.345 / 0.133 |
+| B->XN | `A` | positive_unate | ss_125C_1v60 | 0.231 / 0.193 | 0.489 / 0.218 |
 
 **A->X is non_unate** in this cell. Simulation of each side state gives positive_unate when `!B`, negative_unate when `B`: by the function `X = (!A&B)|(A&!B)`, with `!B` a rising A takes X from 0 to 1, and with `B` a rising A takes X from 1 to 0. Which way X moves on an edge of A depends on the side inputs, so no single sense is true for the arc as a whole; a timing engine gets the sense from the `when` arcs.
 

@@ -1,8 +1,96 @@
 # Characterization cost (gatelabs characterize / views tests)
 
-Measured on the 8-core build machine (shared with other jobs while measuring, so single
-numbers move by 10-30 %), ngspice 45, 7x7 production tables, extracted netlists with parasitic
-C (Magic `ext2spice cthresh 0`), one ngspice session per cell and corner.
+## On the R+C extraction (2026-12-18)
+
+The Liberty files are characterized on Magic's R+C extraction (`extresist`, the netlist the
+grader, the adder bench and the chains simulate), in the form `views::cell::rc_netlist` gives it
+(devices in order, resistors and capacitors sorted and renumbered, capacitors between the same
+two nodes summed). Every figure here is from `gatelabs characterize cells/* --corners tt,ss
+--out build/<run> --no-datasheets` with `RAYON_NUM_THREADS=2 taskset -c <two cores>` on the
+8-core machine of this session, its other cores busy with other runs (load 6-8.5), so single
+times move by 10-30 %; the ratio below is from runs in turn on the same two cores.
+
+| run | characterizer | CPU s (user), 16 cells at tt and ss | fa28_1 / fa28_2 job s at tt |
+|---|---|---|---|
+| C-only | f0039af (the parasitic-C netlist) | 813 | 124 / 116 |
+| A | b807d15: the R+C netlist, ngspice's SPARSE solver | 2048 | 640 / 532 |
+| B1 | A with `.option klu` | 1280 | 198 / 212 |
+| B4 | B1 with resistors under 1 ohm merged (adf99f2 without its limit changes) | 1203 | 191 / 239 |
+
+On the R+C netlists a cell has two to three times the circuit equations of its C-only netlist
+(fa28_2: 415 against 185) at the same time points and Newton iterations (60 transients of fa28_2
+at tt: 18507 against 18616 accepted points, 3.5 iterations a point); with SPARSE, factoring took
+5.6 of 12.3 s of analysis against 0.5 of 4.3 s on the C-only netlist (`rusage all`). KLU's
+ordering removes most of that on the two mirror adders (640 to 198 s); on the smaller cells it
+gains little, and ngspice's device evaluation is then the largest share.
+
+Where the time goes, per cell and corner (`python3 scripts/charz/deck_stats.py <deck> 100`, the
+first 100 transients of each deck, one core of its own, 2026-12-18 05:55 UTC; the counters are
+ngspice's own, the shares of the transient analysis time): on the decks of `make temps` at
+adf99f2 (KLU, the merge), and three of A's decks (SPARSE, no merge) beside them.
+
+| deck | characterizer | transients | run | equations | points a transient | iterations a point | analysis s | load | factor | solve |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mux2i_1 tt | adf99f2 | 600 | 100 | 99 | 270 | 2.78 | 2.16 | 56 % | 21 % | 7 % |
+| mux2i_1 ss | adf99f2 | 600 | 100 | 99 | 262 | 2.68 | 1.64 | 55 % | 21 % | 7 % |
+| fa16_1 tt | adf99f2 | 1788 | 100 | 212 | 285 | 3.05 | 4.80 | 55 % | 24 % | 7 % |
+| fa16_1 ss | adf99f2 | 1788 | 100 | 212 | 271 | 3.03 | 4.60 | 55 % | 23 % | 7 % |
+| lsup_1 tt, VDDL 1.8 V | adf99f2 | 100 | 100 | 128 | 287 | 2.98 | 2.91 | 55 % | 23 % | 7 % |
+| lsup_1 ss, VDDL 1.6 V | adf99f2 | 100 | 100 | 128 | 273 | 2.96 | 2.67 | 55 % | 23 % | 7 % |
+| mux2i_1 tt | A | 600 | 100 | 99 | 270 | 2.78 | 2.03 | 56 % | 22 % | 6 % |
+| fa16_1 tt | A | 1788 | 100 | 214 | 285 | 3.05 | 6.23 | 51 % | 31 % | 7 % |
+| lsup_1 tt | A | 100 | 100 | 129 | 287 | 2.97 | 2.98 | 55 % | 24 % | 7 % |
+
+A transient is one input edge of one arc in one side state at one (slew, load) point: 49 a
+state and edge with the 7x7 tables (mux2i_1: 3 arcs, 600 transients; fa16_1: 6 arcs, 1788;
+lsup_1 at one VDDL: 1 arc, 100). About 200 of a transient's time points are set by its largest
+step (the stop time over 200) and the rest by the step control at the edges.
+
+### Each change against the tables before it
+
+`cargo run --release --example liberty_ratio -- <before> <after>` compares every number of the
+two sets of files (every table entry, pin capacitance, leakage and limit of 16 cells at tt and
+ss); a change is |after - before| over the larger of |before|, a hundredth of its table's
+largest magnitude, and for an energy the half C V^2 it is computed from. A change of speed may
+move no entry by more than 0.5 %.
+
+| change | delay | transition | energy | capacitance | leakage | accepted |
+|---|---|---|---|---|---|---|
+| A to B1: KLU | 0.007 % | 0.062 % | 0.009 % | 0.000 % | 0.105 % | yes |
+| B1 to B4: resistors under 1 ohm merged | 0.084 % | 0.453 % | 0.041 % | 0.007 % | 0.167 % | yes |
+| A to B4: both | 0.084 % | 0.453 % | 0.041 % | 0.007 % | 0.095 % | yes |
+| B1 to B1 + merge under 10 ohm + device bypass | 0.255 % | 0.537 % | 0.158 % | 0.031 % | 0.167 % | no |
+| B1 to B4 + device bypass | 0.119 % | 0.509 % | 0.040 % | 0.031 % | 0.167 % | no |
+| B1 to B1 + largest step the stop time over 50, not 200 | 2.960 % | 5.212 % | 1.038 % | 0.078 % | 0.000 % | no |
+
+The worst transition change of B4 is fa28_2's SUM rise_transition at tt, index [2][0] (0.03595
+to 0.03579 ns). A coarser largest step moved tgmaj_1's COUT cell_rise at ss [6][0] by 3 % (the
+output following a 2.5 ns input ramp a few ps behind it) and ha_1's COUT rise_power at [6][0]
+by 1 %: the step is kept.
+
+### The ratio (missed: characterization at a third of the CPU time on the R+C netlists)
+
+Old (A, b807d15) and new (adf99f2: KLU and the merge) in turn on two cores of their own
+(`taskset -c 4,5`, `RAYON_NUM_THREADS=2`), each run `gatelabs characterize cells/mux2i_1
+cells/fa16_1 cells/fa28_1 --corners tt,ss --no-datasheets` into a folder of its own, two pairs,
+2026-12-18 05:20-05:57 UTC, the machine's other six cores busy: new over old **0.58 of the CPU
+time** (median; the pairs 0.54 and 0.62), 659 against 1134 CPU s, 336 against 573 s wall. The
+target is a third. The three cells are a row cell and two full adders; a level shifter's runs
+differ between the two (the new characterizer runs one at five VDDL), so none is in the pairs.
+An earlier pair of the same kind with device bypass on and lsup_1 for fa28_1 gave 0.79 (KLU gains
+little on the cells smaller than the mirror adders). Over all 16 cells at tt and ss, run once
+each (not in turn): B4 1203 against A 2048 CPU s, 0.59.
+
+CI regenerates tt_027C_1v80 and ss_125C_1v60 (and the shifters at every VDDL of those two
+corners), as before; R+C at those two corners costs about 1.5 times the C-only characterization
+it replaced (1203 against 813 CPU s), so no further corner was added (docs/liberty.md, docs/unmet.md).
+
+## On the C-only extraction (before 2026-12-18)
+
+The sections below were measured when the tables came from the netlists with parasitic C only
+(Magic `ext2spice cthresh 0`): on the 8-core build machine (shared with other jobs while
+measuring, so single numbers move by 10-30 %), ngspice 45, 7x7 production tables, one ngspice
+session per cell and corner.
 
 How to reproduce:
 
