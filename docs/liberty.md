@@ -110,8 +110,8 @@ domain runs at 1.2 V reads the `_vddl1v20` library of its corner: blocks/domains
 (docs/m3.md, "Placement in context"). The merge tells a shifter by the VDDL pin of its CDL and
 names every missing file, a VDDL's as a corner's.
 
-One miss (docs/unmet.md): lsdn_1 at ss -40 C with VDDL 1.0 V shifts, but its X rises in 5.09 ns
-at the smallest load and slew, above max_transition 1.5 ns, so its max_capacitance (the smallest
+One miss (docs/unmet.md): lsdn_1 at ss -40 C with VDDL 1.0 V shifts, but its X rises in 5.69 ns
+(on the R+C netlist) at the smallest load and slew, above max_transition 1.5 ns, so its max_capacitance (the smallest
 load, 0.0005 pF) is met by no load. `views_libs` requires every transition above max_transition
 within the limits to be in a file docs/unmet.md names, and every file it names to have one.
 
@@ -122,11 +122,13 @@ exactly the expected ones) with OpenSTA, OpenROAD and liberty-db, and fails a co
 missing a brace, with a table renamed or a number garbled, or missing; every VDDL library maps
 VDDL at its value and carries the signal levels above. The regression case of issue 25
 simulates lsup_1 at tt with VDDL 1.0 V by a deck of its own: cell_rise and cell_fall at [3][3]
-agree with `lsup_1__tt_027C_1v80_vddl1v00.lib` within 0.1 % (limit 5 %), while the library of
-VDDL = VPWR (what `lsup_1__tt_027C_1v80.lib` held) is 60.1 % and 76.6 % short. Numbers from
-`make temps CELLS="lsup_1 lsup_2 lsiso_1 lsdn_1"` on 2026-12-18 (commit 914acd4) and
-`cargo test --release --test integration charz_shifter_vddl::` on d001a2e and, for the old file,
-on the same test pointed at f0039af's file.
+agree with `lsup_1__tt_027C_1v80_vddl1v00.lib` within 0.2 % (limit 5 %), while the library of
+VDDL = VPWR (what `lsup_1__tt_027C_1v80.lib` held) is 57.6 % and 74.2 % short (on the C-only
+netlist, before: 60.1 % and 76.6 %, the per-VDDL library within 0.1 %). Numbers from
+`gatelabs characterize cells/* --all-corners` at adf99f2 (2026-12-18, the R+C extraction) and
+`cargo test --release --test integration charz_shifter_vddl::` on ebf135e; the C-only ones from
+`make temps CELLS="lsup_1 lsup_2 lsiso_1 lsdn_1"` at 914acd4 and the test on d001a2e and, for the
+old file, on the same test pointed at f0039af's file.
 
 ## State-dependent arcs
 

@@ -244,12 +244,12 @@ Each full adder in 4- and 8-bit ripple-carry chains, placed and routed, signed o
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1832 | 3478 | 412 | 180 / 342 | 1621 / 3149 |
 | sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 3001 | 5708 | 677 | 143 / 271 | 3595 / 7038 |
-| fa28_1 | tt | 85.1 / 170.2 | 1489 | 2931 | 360 | 182 / 368 | 1440 / 2826 |
-| fa28_1 | ss | 85.1 / 170.2 | 2291 | 4512 | 555 | 145 / 295 | 2236 / 4396 |
-| fa16_1 | tt | 80.1 / n/a | 1289 | n/a | n/a | 99 / n/a | 514 / n/a |
-| fa16_1 | ss | 80.1 / n/a | 2133 | n/a | n/a | 79 / n/a | 918 / n/a |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2700 | n/a | n/a / 216 | n/a / 1024 |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4590 | n/a | n/a / 175 | n/a / 1944 |
+| fa28_1 | tt | 85.1 / 170.2 | 1489 | 2931 | 360 | 182 / 368 | 1457 / 2875 |
+| fa28_1 | ss | 85.1 / 170.2 | 2291 | 4512 | 555 | 145 / 295 | 2233 / 4417 |
+| fa16_1 | tt | 80.1 / n/a | 1289 | n/a | n/a | 98 / n/a | 636 / n/a |
+| fa16_1 | ss | 80.1 / n/a | 2133 | n/a | n/a | 79 / n/a | 1108 / n/a |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2700 | n/a | n/a / 216 | n/a / 1244 |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4590 | n/a | n/a / 175 | n/a / 2337 |
 <!-- chain table: end -->
 
 ## Against VDD

@@ -81,12 +81,12 @@ Area is the cells' area (n x the adder, plus buffers if any), not the die. Writt
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__fa_1 | tt | 80.1 / 160.2 | 1832 | 3478 | 412 | 180 / 342 | 1621 / 3149 |
 | sky130_fd_sc_hd__fa_1 | ss | 80.1 / 160.2 | 3001 | 5708 | 677 | 143 / 271 | 3595 / 7038 |
-| fa28_1 | tt | 85.1 / 170.2 | 1489 | 2931 | 360 | 182 / 368 | 1440 / 2826 |
-| fa28_1 | ss | 85.1 / 170.2 | 2291 | 4512 | 555 | 145 / 295 | 2236 / 4396 |
-| fa16_1 | tt | 80.1 / n/a | 1289 | n/a | n/a | 99 / n/a | 514 / n/a |
-| fa16_1 | ss | 80.1 / n/a | 2133 | n/a | n/a | 79 / n/a | 918 / n/a |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2700 | n/a | n/a / 216 | n/a / 1024 |
-| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4590 | n/a | n/a / 175 | n/a / 1944 |
+| fa28_1 | tt | 85.1 / 170.2 | 1489 | 2931 | 360 | 182 / 368 | 1457 / 2875 |
+| fa28_1 | ss | 85.1 / 170.2 | 2291 | 4512 | 555 | 145 / 295 | 2233 / 4417 |
+| fa16_1 | tt | 80.1 / n/a | 1289 | n/a | n/a | 98 / n/a | 636 / n/a |
+| fa16_1 | ss | 80.1 / n/a | 2133 | n/a | n/a | 79 / n/a | 1108 / n/a |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | tt | n/a / 163.9 | n/a | 2700 | n/a | n/a / 216 | n/a / 1244 |
+| fa16_1 + sky130_fd_sc_hd__buf_1 every 4 bits | ss | n/a / 163.9 | n/a | 4590 | n/a | n/a / 175 | n/a / 2337 |
 <!-- chain table: end -->
 
 fa28_1 (28-transistor mirror adder) is 17 sites against fa_1's 16, so its chains are 6 % larger.
@@ -149,22 +149,22 @@ Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COU
 | ripple8_fa_1 | tt | fall | 3478 | 3400 | 3149 | -9.5 % |
 | ripple8_fa_1 | ss | rise | 3325 | 2905 | 2825 | -15.0 % |
 | ripple8_fa_1 | ss | fall | 5708 | 5732 | 7038 | +23.3 % |
-| ripple4_fa28_1 | tt | rise | 1225 | 1040 | 980 | -20.0 % |
-| ripple4_fa28_1 | tt | fall | 1489 | 1427 | 1440 | -3.3 % |
-| ripple4_fa28_1 | ss | rise | 1995 | 1752 | 1655 | -17.1 % |
-| ripple4_fa28_1 | ss | fall | 2291 | 2237 | 2236 | -2.4 % |
-| ripple8_fa28_1 | tt | rise | 2346 | 2015 | 1864 | -20.5 % |
-| ripple8_fa28_1 | tt | fall | 2931 | 2804 | 2826 | -3.6 % |
-| ripple8_fa28_1 | ss | rise | 3832 | 3408 | 3165 | -17.4 % |
-| ripple8_fa28_1 | ss | fall | 4512 | 4416 | 4396 | -2.6 % |
-| ripple4_fa16_1 | tt | rise | 1289 | 882 | 514 | -60.1 % |
-| ripple4_fa16_1 | tt | fall | 634 | 444 | 402 | -36.7 % |
-| ripple4_fa16_1 | ss | rise | 2133 | 1505 | 918 | -57.0 % |
-| ripple4_fa16_1 | ss | fall | 1078 | 780 | 665 | -38.3 % |
-| ripple8_fa16_1_buf4 | tt | rise | 2700 | 2030 | 1024 | -62.1 % |
-| ripple8_fa16_1_buf4 | tt | fall | 1407 | 1051 | 882 | -37.3 % |
-| ripple8_fa16_1_buf4 | ss | rise | 4590 | 3470 | 1944 | -57.6 % |
-| ripple8_fa16_1_buf4 | ss | fall | 2469 | 1877 | 1494 | -39.5 % |
+| ripple4_fa28_1 | tt | rise | 1225 | 1040 | 1109 | -9.5 % |
+| ripple4_fa28_1 | tt | fall | 1489 | 1427 | 1457 | -2.2 % |
+| ripple4_fa28_1 | ss | rise | 1995 | 1752 | 1806 | -9.4 % |
+| ripple4_fa28_1 | ss | fall | 2291 | 2237 | 2233 | -2.5 % |
+| ripple8_fa28_1 | tt | rise | 2346 | 2015 | 2134 | -9.0 % |
+| ripple8_fa28_1 | tt | fall | 2931 | 2804 | 2875 | -1.9 % |
+| ripple8_fa28_1 | ss | rise | 3832 | 3408 | 3492 | -8.9 % |
+| ripple8_fa28_1 | ss | fall | 4512 | 4416 | 4417 | -2.1 % |
+| ripple4_fa16_1 | tt | rise | 1289 | 882 | 636 | -50.7 % |
+| ripple4_fa16_1 | tt | fall | 643 | 445 | 460 | -28.5 % |
+| ripple4_fa16_1 | ss | rise | 2133 | 1505 | 1108 | -48.0 % |
+| ripple4_fa16_1 | ss | fall | 1096 | 781 | 752 | -31.4 % |
+| ripple8_fa16_1_buf4 | tt | rise | 2700 | 2030 | 1244 | -53.9 % |
+| ripple8_fa16_1_buf4 | tt | fall | 1435 | 1055 | 995 | -30.7 % |
+| ripple8_fa16_1_buf4 | ss | rise | 4590 | 3470 | 2337 | -49.1 % |
+| ripple8_fa16_1_buf4 | ss | fall | 2483 | 1878 | 1691 | -31.9 % |
 <!-- sta table: end -->
 
 **fa16_1 (our Liberty): OpenSTA is 59-64 % under the simulated rising carry, 32-39 % under the
