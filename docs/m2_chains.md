@@ -167,27 +167,23 @@ Same input slew (60 ps 20-80 %) and output load (5 fF) on both sides. CIN -> COU
 | ripple8_fa16_1_buf4 | ss | fall | 2483 | 1878 | 1691 | -31.9 % |
 <!-- sta table: end -->
 
-**fa16_1 (our Liberty): OpenSTA is 59-64 % under the simulated rising carry, 32-39 % under the
-falling one, at 4 and 8 bits.** Each fa16_1 passes CIN to COUT through a transmission gate, so the
+**fa16_1 (our Liberty): OpenSTA is 48-54 % under the simulated rising carry, 28-32 % under the
+falling one, at 4 and 8 bits** (59-64 % and 32-39 % with the Liberty of the C-only extraction,
+before 2026-12-18). Each fa16_1 passes CIN to COUT through a transmission gate, so the
 carry of n bits is one RC line of n gates in series, whose delay grows with the square of its
 length, driven from the CIN source. The Liberty arc CIN->COUT is measured on one cell driven by an
 ideal ramp into a capacitor; OpenSTA adds such arcs stage by stage and cannot see the series
-resistance of the gates before it (OpenSTA is already 47-53 % under the C-only simulation
-on the rise). Timing a chain of fa16_1 with OpenSTA is therefore unsafe without a buffer every few
+resistance of the gates before it (OpenSTA is 26-39 % under even the C-only simulation on the
+rise). Timing a chain of fa16_1 with OpenSTA is therefore unsafe without a buffer every few
 bits; the lab sheet (`labs/fa16_1/README.md`) says so; the generated datasheet does not yet.
 
-**fa28_1 (our Liberty).** The falling carry agrees within 3.9-5.4 %. The rising carry is 18-22 %
-slower in the RC simulation than OpenSTA says, and the cause is measured: against the C-only
-extraction of the same routed block (measured when each chain was a block of its own) OpenSTA is
-within 6.4-7.6 % (4 bits: tt 938 against 1007 ps,
-ss 1587 against 1695 ps; 8 bits: 1896 / 2052, 3216 / 3464), and the RC extraction is 17.6 % (tt) and
-14.1 % (ss) slower than the C-only one on the rising carry at both widths, 3-6 % on the falling one.
-Our Liberty is characterized on each cell's C-only extraction (`pex_spice`, src/views/cell.rs), so
-the resistance `extresist` puts into the cells' own poly and li1 is in neither the Liberty table
-nor OpenRCX's SPEF (which holds only the routed wires); as for fa_1, it shows on the rising carry
-and hardly on the falling one (which part of the cell carries it was not measured). A Liberty
-characterized on the RC extraction would close most of the gap; that is a change to the
-characterizer (and `make temps`), not to this flow, and was not made here.
+**fa28_1 (our Liberty).** The falling carry agrees within 1.9-2.5 %, the rising one is 8.9-9.5 %
+slower in the RC simulation than OpenSTA says. With the Liberty of the C-only extraction (before
+2026-12-18) the rising carry was 18-22 % slower and the falling one 3.9-5.4 %: the resistance
+`extresist` puts into the cells' own poly and li1 was in neither the Liberty table nor OpenRCX's
+SPEF (which holds only the routed wires). The Liberty is now characterized on each cell's R+C
+extraction (docs/liberty.md), which closed about half of that gap on the rise; what is left was not
+measured further (OpenRCX's wire model against Magic's, the input slew of each stage).
 
 **fa_1 (the kit's Liberty).** Both edges differ by more than 15 % somewhere, for two separate reasons:
 

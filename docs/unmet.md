@@ -16,7 +16,7 @@ No release is cut while a row stands here.
 | xnx8_1 <= 7 sites | 9 sites | docs/m2_cells.md | the nine-device netlist's n graph has two components: 9 sites at least |
 | xnx2_1 shared-tail variant in 12 sites or fewer (issue 11) | does not route: no placement of 256 routes, and an exact check of the routing grid finds no wiring for the three closest; 14 sites stays | tests/cases/xnx2_1/shared_tail_12/README.md, docs/bench/routers.md | one li1 track each side of the gate-contact row, and both the P/Q and X/XN pairs must cross within the same five columns |
 | every cell correct at every adder-sweep point | 15 of 221 points FAIL: every cell (kit cells too) at tt -40 C 1.0 V, cplsum_1 also at tt -40 C 1.2 V and tt 27 C 1.0 V | docs/m2.md | low supply and cold: pass outputs and the kit's own cells do not settle within the 10 ns slot |
-| OpenSTA within the chains' simulated CIN -> COUT | 59-64 % under the simulated rise of fa16_1's TG carry chain | docs/m2_chains.md | per-arc Liberty cannot see eight transmission gates in series as one RC line; the lab sheet says to buffer every 4 bits |
+| OpenSTA within the chains' simulated CIN -> COUT | 48-54 % under the simulated rise of fa16_1's TG carry chain (with the Liberty of the R+C extraction, blocks-refresh of 2026-12-18) | docs/m2_chains.md | per-arc Liberty cannot see eight transmission gates in series as one RC line; the lab sheet says to buffer every 4 bits |
 | every M3 LEF with the VDDL met2 strip (issue 15) | isolo_1 and isohi_1 have none | cells/isolo_1/isolo_1.lef, cells/isohi_1/isohi_1.lef | they work in one domain (VPWR) and draw no VDDL |
 | cplsum_1 S max_capacitance of the same order at every corner | 0.0113 pF at ss_n40C_1v60, 0.20 of its median 0.0558 pF over the nine corners | cells/cplsum_1/cplsum_1__ss_n40C_1v60.lib, docs/liberty.md | not studied further: at ss the output's transition reaches the 1.47 ns the limits are derived at with small loads already (its own drive at the slow corner, or an input capped to a small max_transition: fa16_1's CIN at 0.010 ns at ss -40 C) |
 | fa16_1 SUM max_capacitance of the same order at every corner | 0.0030 pF at ss_n40C_1v60 and 0.0083 pF at ss_027C_1v60, 0.08 and 0.22 of its median 0.0373 pF | cells/fa16_1/fa16_1__ss_n40C_1v60.lib, docs/liberty.md | not studied further: at ss the output's transition reaches the 1.47 ns the limits are derived at with small loads already (its own drive at the slow corner, or an input capped to a small max_transition: fa16_1's CIN at 0.010 ns at ss -40 C) |
