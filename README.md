@@ -55,7 +55,11 @@ and the LVS edge copies (issue 34), the report tests (issue 35) and the first pa
 the same command on a fresh clone of b4b478c (2026-12-18 01:26-02:15 UTC, the other cores nearly
 idle) passed in 2931 s (49 min): set-up 291 s, build 425 s, unit tests 3 s (187), integration
 tests 1620 s (153, none ignored), cells 6 s, block flows 586 s; `git status` was clean after it.
-Issue 24's 30-minute target is not met (docs/unmet.md).
+With the Liberty characterized on the R+C extraction, the level shifters at each VDDL and the
+adder bench's input energy, the same command on a fresh clone of 136cdc0 (2026-12-18
+06:04-06:51 UTC) passed in 2805 s (47 min): set-up 240 s, build 393 s, unit tests 2 s (202),
+integration tests 1726 s (169, none ignored), cells 6 s, block flows 438 s (docs/bench/ci.md,
+ci11). Issue 24's 30-minute target is not met (docs/unmet.md).
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one

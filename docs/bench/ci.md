@@ -41,6 +41,16 @@ foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed wit
   2931 s (set-up 291, build 425, unit 3 (187 tests), integration 1620 (153 tests), cells 6, block
   flows 586), 5701 s of CPU (195 %), `git status` clean after it; charz_worst_state 19.4 s of test
   time.
+- **ci11**: the same command at 136cdc0 (the Liberty on the R+C extraction, the shifters per VDDL,
+  the adder bench's input energy; docs/liberty.md, docs/bench/charz.md), 2026-12-18 06:04-06:51
+  UTC, two more cores busy for its first 14 minutes, the rest nearly idle: PASS in 2805 s (set-up
+  240, build 393, unit 2 (202 tests), integration 1726 (169 tests), cells 6, block flows 438),
+  5226 s of user CPU (196 %), `git status` clean after it. Against ci10 the integration stage took
+  106 s more: views_libs' regeneration of tt and ss on the R+C netlists with the shifters at each
+  VDDL (`committed_tt_and_ss_cell_files_equal_regenerated_ones` 634 s of test time, the fixture's
+  regeneration inside it), `liberty_rc` 121 s of test time (117 s the transition at
+  max_capacitance), `charz_shifter_vddl` 15 s, `adders_energy` 28 s; the block flows took 148 s
+  less (the same flows; ci10's machine was busier).
 - **ci4** (b49a5fd, 3636 s) and **ci3** (bb5e385, 2852 s): earlier runs, kept for the trend.
 
 ## Stages
