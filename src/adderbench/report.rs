@@ -229,12 +229,10 @@ pub fn step_line(k: &StepCheck) -> String {
     }
 }
 
-/// The seed the M2 bench follows, by its file name in the project's reference documents.
-pub const SEED_FILE: &str = "../shared/seeds/000_8df99b108cdb47c5.txt";
-/// How the documents cite [`SEED_FILE`]: by its title (../shared/seeds/INDEX.md), never its file name.
+/// The seed paper the M2 bench follows, cited by its title (../shared/seeds/INDEX.md).
 pub const SEED_TITLE: &str = "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)";
 
-/// Table 1 of [`SEED_FILE`] (1.8 V, 50 MHz): name, power uW, delay ps, PDP fJ, devices.
+/// Table 1 of [`SEED_TITLE`] (1.8 V, 50 MHz): name, power uW, delay ps, PDP fJ, devices.
 const SEED_TABLE_1: [(&str, f64, f64, f64, u32); 4] = [
     ("[1] CPL + TG hybrid", 23.5, 445.0, 10.46, 26),
     ("[6] BBL-PT hybrid", 19.8, 493.0, 9.76, 23),

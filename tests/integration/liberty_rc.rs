@@ -152,6 +152,24 @@ fn transition(rows: &[Vec<f64>], col: usize, vdd: f64, rising: bool) -> Option<f
     Some((high - low).abs())
 }
 
+/// The item with the largest key, the first of equals; none from nothing.
+fn largest<T>(items: impl IntoIterator<Item = (f64, T)>) -> Option<(f64, T)> {
+    items.into_iter().fold(None, |best: Option<(f64, T)>, (k, v)| match best {
+        Some((b, _)) if b >= k => best,
+        _ => Some((k, v)),
+    })
+}
+
+/// The limit of a transition re-simulated at max_capacitance: past max_transition fails.
+fn past_max_transition(ns: f64, max_transition: f64) -> bool {
+    ns > max_transition
+}
+
+/// The limit of a table entry against its re-simulation: 10 % of the simulated value, either side.
+fn within_ten_percent(library: f64, simulated: f64) -> bool {
+    (library - simulated).abs() <= 0.10 * simulated.abs()
+}
+
 /// `!A&CIN&H` as pin levels.
 fn parse_when(when: &str) -> BTreeMap<String, bool> {
     when.split('&')
@@ -259,7 +277,7 @@ fn every_output_at_its_max_capacitance_stays_within_max_transition() {
                                 checked += 1;
                                 let ns = seconds * 1e9;
                                 println!("{short} {} {related}->{name} {table_name} at max_capacitance {max_cap} pF, state {state}: {ns:.4} ns (max_transition {max_tr})", corner.name());
-                                if ns > max_tr {
+                                if past_max_transition(ns, max_tr) {
                                     problems.push(format!("{}: {related}->{name} {table_name} at max_capacitance {max_cap} pF and {related}'s max_transition, state {state}: {ns:.4} ns, past max_transition {max_tr} ns", lib_path.display()));
                                 }
                             }
@@ -288,18 +306,17 @@ fn every_output_at_its_max_capacitance_stays_within_max_transition() {
 #[allow(clippy::too_many_arguments)]
 fn at_max_capacitance(cell: &Cell, group: &Group, output: &Group, related: &str, table_name: &str, rising: bool, max_cap: f64, corner: &Corner, dir: &Path) -> Result<(String, f64), String> {
     let name = output.args[0].clone();
-    let mut best: Option<(f64, String, String)> = None;
+    let mut states = Vec::new();
     for state_arc in output.children("timing").filter(|t| t.attribute("related_pin") == Some(related) && t.attribute("when").is_some()) {
         let Some(t) = state_arc.children(table_name).next() else { continue };
         let (_, _, values) = table(t);
         let corner_value = *values.last().and_then(|r| r.last()).ok_or("an empty table")?;
         let when = state_arc.attribute("when").unwrap().to_string();
         let sense = state_arc.attribute("timing_sense").ok_or(format!("state arc {when} without timing_sense"))?.to_string();
-        if best.as_ref().is_none_or(|b| corner_value > b.0) {
-            best = Some((corner_value, when, sense));
-        }
+        states.push((corner_value, (when, sense)));
     }
-    let (_, when, sense) = best.ok_or(format!("no state arc with a {table_name}"))?;
+    let best = largest(states);
+    let (_, (when, sense)) = best.ok_or(format!("no state arc with a {table_name}"))?;
     let input_rising = match sense.as_str() {
         "positive_unate" => vec![rising],
         "negative_unate" => vec![!rising],
@@ -319,7 +336,7 @@ fn at_max_capacitance(cell: &Cell, group: &Group, output: &Group, related: &str,
         .map(|p| (p.args[0].clone(), if p.args[0] == name { max_cap } else { smallest_load }))
         .collect();
     let vdd = corner.supply_volts;
-    let mut worst: Option<f64> = None;
+    let mut edges: Vec<(f64, ())> = Vec::new();
     for up in input_rising {
         let stop_ns = 0.1 + slew / 0.6 + 8.0;
         let edge = Edge {
@@ -342,9 +359,9 @@ fn at_max_capacitance(cell: &Cell, group: &Group, output: &Group, related: &str,
             continue;
         }
         let t = transition(&wave.rows, 2, vdd, rising).ok_or(format!("{} state {when}: no 20-80 % edge of {name}", cell.short))?;
-        worst = Some(worst.map_or(t, |w: f64| w.max(t)));
+        edges.push((t, ()));
     }
-    worst.map(|t| (when.clone(), t)).ok_or(format!("state {when}: {name} never settles {}", if rising { "high" } else { "low" }))
+    largest(edges).map(|(t, ())| (when.clone(), t)).ok_or(format!("state {when}: {name} never settles {}", if rising { "high" } else { "low" }))
 }
 
 #[test]
@@ -401,10 +418,10 @@ fn xnx8_1_b_to_x_fall_power_is_the_resimulated_worst_state() {
                 }
             }
         }
-        let (state, worst) = by_state.iter().cloned().fold((String::new(), f64::MIN), |a, b| if b.1 > a.1 { b } else { a });
+        let (worst, state) = largest(by_state.iter().map(|(s, e)| (*e, s.clone()))).unwrap_or((f64::NAN, String::new()));
         println!("xnx8_1 {} B->X fall_power [3][3]: library {library} pJ, worst state {state} {worst:.6} pJ, every state {by_state:?}", corner.name());
         assert!(!by_state.is_empty(), "{}: no state of B makes X fall", lib_path.display());
-        if (library - worst).abs() > 0.10 * worst.abs() {
+        if !within_ten_percent(library, worst) {
             problems.push(format!("{}: B->X fall_power [3][3] (slew {slew} ns, load {load} pF) is {library} pJ, the re-simulated worst state's {worst:.6} pJ ({state})", lib_path.display()));
         }
     }
@@ -412,13 +429,28 @@ fn xnx8_1_b_to_x_fall_power_is_the_resimulated_worst_state() {
 }
 
 #[test]
-fn the_worst_of_unequal_energies_is_the_largest_either_way() {
-    // The fold above keeps the larger energy whichever comes first.
-    let pick = |v: &[(String, f64)]| v.iter().cloned().fold((String::new(), f64::MIN), |a, b| if b.1 > a.1 { b } else { a });
-    let a = vec![("s0".to_string(), -0.002), ("s1".to_string(), 0.004)];
-    let b: Vec<(String, f64)> = a.iter().rev().cloned().collect();
-    assert_eq!(pick(&a).0, "s1");
-    assert_eq!(pick(&b).0, "s1");
+fn the_largest_of_unequal_values_is_picked_either_way() {
+    // The state picked for max_capacitance, the worse of two input edges and the worst energy.
+    let a = vec![(-0.002, "s0"), (0.004, "s1"), (0.001, "s2")];
+    let b: Vec<(f64, &str)> = a.iter().rev().cloned().collect();
+    assert_eq!(largest(a), Some((0.004, "s1")));
+    assert_eq!(largest(b), Some((0.004, "s1")));
+    assert_eq!(largest(vec![(1.2, ()), (1.6, ())]), Some((1.6, ())));
+    assert_eq!(largest(vec![(1.6, ()), (1.2, ())]), Some((1.6, ())));
+    assert_eq!(largest(Vec::<(f64, ())>::new()), None);
+}
+
+#[test]
+fn the_verdicts_fail_just_past_their_limits_and_pass_just_inside() {
+    assert!(past_max_transition(1.5001, 1.5));
+    assert!(!past_max_transition(1.5, 1.5));
+    // 10 % either side of the simulated value, for a positive and a negative energy.
+    for simulated in [0.005f64, -0.005] {
+        for side in [1.0, -1.0] {
+            assert!(within_ten_percent(simulated + side * 0.0999 * simulated.abs(), simulated));
+            assert!(!within_ten_percent(simulated + side * 0.1001 * simulated.abs(), simulated));
+        }
+    }
 }
 
 #[test]
