@@ -115,7 +115,7 @@ impl Built {
         let gds = out.join(format!("{short_name}.gds"));
         write::write_atomic(&gds, &write::gds::to_bytes(&self.layout)?)?;
         write::write_atomic(&out.join(format!("{short_name}.lef")), self.lef()?.as_bytes())?;
-        write::mag::from_gds(&gds, &self.layout.name, out)?;
+        write::mag::from_gds(&gds, &self.layout.name, out, &self.layout.ports)?;
         Ok(())
     }
 

@@ -49,6 +49,9 @@ pub struct Layout {
     pub labels: Vec<Label>,
     /// Signal pins (on li1) and the supply pins of the template.
     pub pins: Vec<String>,
+    /// The same pins in the cell's port order ([`SymbolicCell::port_order`]): the order of
+    /// the labels in the GDS, so of Magic's port indices and the extracted `.subckt` line.
+    pub ports: Vec<String>,
     /// Routing grid node coordinates.
     pub xs: Vec<i64>,
     pub ys: Vec<i64>,
@@ -385,7 +388,8 @@ pub fn generate(cell: &SymbolicCell) -> Result<Layout, LayoutError> {
         pins.push("VPB".to_string());
     }
     pins.push("VNB".to_string());
-    let layout = Layout { name: cell.name.clone(), template, width, shapes, labels, pins, xs, ys, terminals };
+    let ports = cell.port_order(&pins[cell.pins.len()..]);
+    let layout = Layout { name: cell.name.clone(), template, width, shapes, labels, pins, ports, xs, ys, terminals };
     if let Some(broken) = layout.edge_rule_breaks().first() {
         return Err(fail(1, format!("generator breaks the abutment rule: {broken}")));
     }
@@ -554,6 +558,9 @@ impl Layout {
                 self.labels.push(Label { layer: Layer::Li1, text: p.clone(), x: self.xs[t.ix], y: self.ys[t.iy] });
             }
         }
+        // The labels in port order: Magic numbers the ports of a GDS as it meets their labels.
+        let ports = &self.ports;
+        self.labels.sort_by_key(|l| ports.iter().position(|p| *p == l.text).unwrap_or(ports.len()));
     }
 
     /// The cell's signal pins: every pin but the supplies and the wells.
@@ -720,6 +727,16 @@ mod tests {
     fn tg() -> Layout {
         let c = symbolic::parse("cell gatelabs__tg_1\npins A Y EN EN_B\nstrip n w=0.42 : A EN Y\nstrip p w=0.64 : . . Y EN_B A\n", Path::new("t.sym")).unwrap();
         generate(&c).unwrap()
+    }
+
+    #[test]
+    fn labels_follow_the_port_order() {
+        let c = symbolic::parse("cell gatelabs__tg_1\npins Y:out A EN EN_B\nstrip n w=0.42 : A EN Y\nstrip p w=0.64 : . . Y EN_B A\n", Path::new("t.sym")).unwrap();
+        let mut l = generate(&c).unwrap();
+        assert_eq!(l.ports, ["A", "EN", "EN_B", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+        l.label_pins(&c);
+        let texts: Vec<&str> = l.labels.iter().map(|l| l.text.as_str()).collect();
+        assert_eq!(texts, l.ports);
     }
 
     #[test]

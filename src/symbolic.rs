@@ -231,6 +231,21 @@ impl SymbolicCell {
         devices
     }
 
+    /// The cell's port order, the order of the ports in its CDL's `.subckt` line and in the
+    /// layout (the GDS labels, Magic's port indices), after the kit's CDL convention: the
+    /// inputs in the order of the `pins` lines, then `supplies` (the cell's supply and well
+    /// pins) sorted by name (`VDDL VGND VNB VPB VPWR`), then the outputs and inouts in the order
+    /// of the `pins` lines. The one place the order is decided.
+    pub fn port_order(&self, supplies: &[String]) -> Vec<String> {
+        let signals = |outputs: bool| {
+            self.pins.iter().zip(&self.directions).filter(move |(_, d)| (**d != PinDirection::Input) == outputs).map(|(p, _)| p.clone())
+        };
+        let mut supplies: Vec<String> = supplies.to_vec();
+        supplies.sort();
+        supplies.dedup();
+        signals(false).chain(supplies).chain(signals(true)).collect()
+    }
+
     /// The gate net at gate column `col`, if any strip has one.
     pub fn gate_at(&self, col: usize) -> Option<&str> {
         self.strips
@@ -553,6 +568,18 @@ mod tests {
         assert_eq!((t[0].gate.as_str(), t[0].left.as_str(), t[0].right.as_str()), ("EN", "A", "Y"));
         assert_eq!(t[1].device, Device::PfetHvt);
         assert_eq!(t[1].column, 3);
+    }
+
+    #[test]
+    fn port_order_is_inputs_then_sorted_supplies_then_outputs() {
+        let text = "cell gatelabs__x\npins SUM:out A:in Z:inout B COUT:out\nstrip n w=0.42 : SUM A Z B COUT\n";
+        let c = parse(text, Path::new("x.sym")).unwrap();
+        let supplies: Vec<String> = ["VPWR", "VNB", "VGND", "VPB", "VDDL", "VGND"].map(String::from).to_vec();
+        assert_eq!(c.port_order(&supplies), ["A", "B", "VDDL", "VGND", "VNB", "VPB", "VPWR", "SUM", "Z", "COUT"]);
+        // The order within each group is the `pins` line's: swapping two pins there swaps them.
+        let swapped = parse(&text.replace("SUM:out A:in", "A:in SUM:out").replace("Z:inout B COUT:out", "COUT:out B Z:inout"), Path::new("x.sym")).unwrap();
+        assert_eq!(swapped.port_order(&supplies), ["A", "B", "VDDL", "VGND", "VNB", "VPB", "VPWR", "SUM", "COUT", "Z"]);
+        assert_eq!(c.port_order(&[]), ["A", "B", "SUM", "Z", "COUT"]);
     }
 
     fn error_of(text: &str) -> SourceError {

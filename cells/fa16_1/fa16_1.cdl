@@ -1,5 +1,5 @@
 * gatelabs__fa16_1: hybrid full adder, 18 devices (the H inverter's pfet in two fingers). H = A xor B and HN = !H (pass nfets, pfet stack, feedback pfet, inverter, nfet stack pulling H low at A = B = 1); SUM = H ? !CIN : CIN; COUT = H ? CIN : A
-.SUBCKT gatelabs__fa16_1 A B CIN COUT SUM VGND VNB VPB VPWR
+.SUBCKT gatelabs__fa16_1 A B CIN VGND VNB VPB VPWR COUT SUM
 * XOR-XNOR module: HN = 0 when A != B (pass nfets), HN = 1 when A = B = 0 (stack)
 XMNA HN A B VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMNB HN B A VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15

@@ -26,6 +26,6 @@
 #   Every output is full swing.
 cell gatelabs__fa16_1
 template unithd
-pins A:in B:in CIN:in SUM:out COUT:out
+pins A:in B:in CIN:in COUT:out SUM:out
 strip n w=0.52 : VGND HN H A ~N B VGND . . . B A HN B A HN COUT H CIN HN SUM CIN HN
 strip p w=0.64 : H HN VPWR A@0.68 ~M B@0.68 HN H@0.42 VPWR HN H . . . . . A H COUT HN CIN . . . CIN H SUM CIN H

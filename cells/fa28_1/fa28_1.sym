@@ -11,6 +11,6 @@
 # device to C2, C2's parallel A and B to the rail. p mirrors n gate for gate.
 cell gatelabs__fa28_1
 template unithd
-pins A:in B:in CIN:in SUM:out COUT:out
+pins A:in B:in CIN:in COUT:out SUM:out
 strip n w=0.52 : SUM SN VGND CN@0.42 COUT CN@0.42 VGND A ~S1 B ~S2 CIN SN CN S3 A VGND B S3 CIN VGND A ~C1 B CN CIN C2 A VGND B C2
 strip p w=0.64 : SUM SN VPWR CN@0.42 COUT CN@0.42 VPWR A ~T1 B ~T2 CIN SN CN T3 A VPWR B T3 CIN VPWR A ~D1 B CN CIN D2 A VPWR B D2

@@ -1,5 +1,5 @@
 * gatelabs__fa28_2: 28-transistor complementary mirror full adder, x2 drive. CN = !COUT from A.B + CIN.(A+B); SN = !SUM from A.B.CIN + CN.(A+B+CIN); the p networks mirror the n networks; SUM = !SN, COUT = !CN
-.SUBCKT gatelabs__fa28_2 A B CIN COUT SUM VGND VNB VPB VPWR
+.SUBCKT gatelabs__fa28_2 A B CIN VGND VNB VPB VPWR COUT SUM
 * output inverters, each in two fingers (x2)
 XMNS1 SUM SN VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMNS2 SUM SN VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15

@@ -5,6 +5,6 @@
 # inverters keep one diffusion run per strip (the odd-degree nodes pair up; see fa28_1).
 cell gatelabs__fa28_2
 template unithd
-pins A:in B:in CIN:in SUM:out COUT:out
+pins A:in B:in CIN:in COUT:out SUM:out
 strip n w=0.52 : VGND SN SUM SN VGND CN COUT CN VGND A ~S1 B ~S2 CIN SN CN S3 A VGND B S3 CIN VGND A ~C1 B CN CIN C2 A VGND B C2
 strip p w=0.64 : VPWR SN SUM SN VPWR CN COUT CN VPWR A ~T1 B ~T2 CIN SN CN T3 A VPWR B T3 CIN VPWR A ~D1 B CN CIN D2 A VPWR B D2

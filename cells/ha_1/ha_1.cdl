@@ -1,5 +1,5 @@
 * gatelabs__ha_1: half adder, SUM = A xor B, COUT = A.B; XN = !(A xor B) from pass nfets, a pfet stack and a feedback pfet; SUM = !XN; COUT = XN ? A : 0
-.SUBCKT gatelabs__ha_1 A B COUT SUM VGND VNB VPB VPWR
+.SUBCKT gatelabs__ha_1 A B VGND VNB VPB VPWR COUT SUM
 * pass nfets: XN = 0 when A != B
 XMNA XN A B VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
 XMNB XN B A VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15

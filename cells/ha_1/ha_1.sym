@@ -18,6 +18,6 @@
 #    the TG pfet A-[SUM]-COUT over the pull-down's gate column.
 cell gatelabs__ha_1
 template unithd
-pins A:in B:in SUM:out COUT:out
+pins A:in B:in COUT:out SUM:out
 strip n w=0.52 : VGND XN SUM A ~N B VGND . . . B A XN B A XN COUT SUM VGND
 strip p w=0.64 : SUM XN VPWR A@0.64 ~M B@0.64 XN SUM@0.52 VPWR . . . . . . . A SUM COUT

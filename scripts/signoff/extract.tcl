@@ -1,7 +1,9 @@
 # Magic extraction of a GDS top cell into three SPICE netlists, in the current folder:
 #   <top>.lvs.spice (devices only), <top>.pex.spice (+ C, cthresh 0), <top>.rc.spice (+ R and C).
-# The caller sets ::gds and ::top, then sources this file.
+# The caller sets ::gds and ::top, and ::port_order (port names, space-separated; empty to
+# keep the order in which Magic met the GDS labels), then sources this file.
 # Output: SIGNOFF|time|<stage>|<ms>, SIGNOFF|ports|<n>, SIGNOFF|portmake,
+#   SIGNOFF|order|<port names in index order, space-separated>,
 #   SIGNOFF|scale|<um per internal unit>, SIGNOFF|short|<node>|<port>, SIGNOFF|done
 proc signoff_stage {name start} {
     puts "SIGNOFF|time|$name|[expr {[::tcl::clock::milliseconds] - $start}]"
@@ -18,9 +20,13 @@ if {[port first] < 0} {
     port makeall
     puts "SIGNOFF|portmake"
 }
-set n 0
-for {set p [port first]} {$p >= 0} {set p [port $p next]} {incr n}
-puts "SIGNOFF|ports|$n"
+source [file join [file dirname [info script]] port_order.tcl]
+if {[llength $::port_order] > 0} {
+    gatelabs_set_port_order $::port_order
+}
+set order [gatelabs_ports]
+puts "SIGNOFF|ports|[llength $order]"
+puts "SIGNOFF|order|[join $order { }]"
 set t [signoff_stage read $t]
 
 extract do local

@@ -31,7 +31,17 @@ pub struct Extraction {
 }
 
 /// Extracts `top` of `gds` into `out_dir` (which also receives Magic's .ext/.sim files).
+/// The ports keep the order in which Magic meets their labels in the GDS, the layout's own
+/// port order: the `.subckt` lines list them in it.
 pub fn extract(gds: &Path, top: &str, out_dir: &Path) -> Result<Extraction> {
+    extract_in_order(gds, top, out_dir, &[])
+}
+
+/// [`extract`], with the ports named in `port_order` given Magic's port indices in that
+/// order first (names that are not ports of the layout are skipped; other ports follow in
+/// the layout's order). The grader sets its lab's reference order so that a student's
+/// label order does not matter; an empty `port_order` is [`extract`].
+pub fn extract_in_order(gds: &Path, top: &str, out_dir: &Path, port_order: &[String]) -> Result<Extraction> {
     let gds = gds_with_cell(gds, top)?;
     let dir = output_dir(out_dir)?;
     let netlists =
@@ -41,7 +51,7 @@ pub fn extract(gds: &Path, top: &str, out_dir: &Path) -> Result<Extraction> {
     }
     let run = run_magic(
         "extract.tcl",
-        &[("gds", gds.to_str().unwrap_or_default()), ("top", top)],
+        &[("gds", gds.to_str().unwrap_or_default()), ("top", top), ("port_order", &port_order.join(" "))],
         &dir,
     )?;
     let [lvs_spice, pex_spice, rc_spice] = netlists;

@@ -1,7 +1,12 @@
 //! Damaged (or plainly copied) GDS cells: add or remove rectangles on a layer of a
 //! flattened copy, so tests can prove a check fails on a broken cell.
+//!
+//! KLayout writes a cell's texts layer by layer, while Magic numbers a GDS's ports in the
+//! order it meets their labels (the cell's port order, see `write::gds`): the copy gets its
+//! texts back in the input's order ([`keep_text_order`]), so an edit changes the port order
+//! no more than it changes anything else it does not name.
 use super::runner::{gds_with_cell, output_dir, run_python};
-use super::{Rect, Result};
+use super::{Rect, Result, SignoffError};
 use crate::tech::GdsLayer;
 use serde::{Deserialize, Serialize};
 use std::path::Path;
@@ -40,7 +45,35 @@ pub fn edit_gds(
         out_gds.to_str().unwrap_or_default(),
         edits.as_str(),
     ];
-    run_python("gds_edit.py", &args, &dir)
+    let count = run_python("gds_edit.py", &args, &dir)?;
+    keep_text_order(&gds, top, &out_gds)?;
+    Ok(count)
+}
+
+/// Puts the texts of `top` in `output` in the order its texts have in `input` (texts whose
+/// string `input` lacks last, each group in `output`'s order), after every other element.
+fn keep_text_order(input: &Path, top: &str, output: &Path) -> Result<()> {
+    let load = |path: &Path| {
+        gds21::GdsLibrary::load(path).map_err(|e| SignoffError::BadGds { path: path.to_path_buf(), detail: format!("{e:?}") })
+    };
+    let original = load(input)?;
+    let order: Vec<String> = original
+        .structs
+        .iter()
+        .find(|s| s.name == top)
+        .map(|s| s.elems.iter().filter_map(|e| match e { gds21::GdsElement::GdsTextElem(t) => Some(t.string.clone()), _ => None }).collect())
+        .unwrap_or_default();
+    let mut copy = load(output)?;
+    let Some(cell) = copy.structs.iter_mut().find(|s| s.name == top) else {
+        return Err(SignoffError::NoSuchCell { gds: output.to_path_buf(), cell: top.to_string(), known: String::new() });
+    };
+    let (mut texts, others): (Vec<_>, Vec<_>) = std::mem::take(&mut cell.elems).into_iter().partition(|e| matches!(e, gds21::GdsElement::GdsTextElem(_)));
+    texts.sort_by_key(|e| match e {
+        gds21::GdsElement::GdsTextElem(t) => order.iter().position(|s| *s == t.string).unwrap_or(order.len()),
+        _ => order.len(),
+    });
+    cell.elems = others.into_iter().chain(texts).collect();
+    copy.save(output).map_err(|e| SignoffError::BadGds { path: output.to_path_buf(), detail: format!("writing: {e:?}") })
 }
 
 fn edit_json(edit: &Edit) -> serde_json::Value {

@@ -11,6 +11,11 @@
 //! row, and every line of a property block is read. A report that is missing, cut short or
 //! garbled is an infrastructure error naming the file and what is wrong
 //! ([`SignoffError::unreadable`]): no verdict, never a match read from half a report.
+//!
+//! netgen pairs the top cell's pins by name, so two ports swapped in a `.subckt` line pass
+//! it; a SPICE instance connects by position. [`lvs`] therefore also compares the order of
+//! the ports in the two `.subckt` lines and fails, naming both orders ([`PortOrder`]),
+//! when they differ.
 use super::extract::subckt_pins;
 use super::runner::{existing_file, output_dir, run, tail};
 use super::{Result, SignoffError};
@@ -59,10 +64,32 @@ pub struct ModelCount {
     pub reference: u32,
 }
 
+/// The ports of the compared `.subckt` lines, when the layout lists them in another order
+/// than the reference: netgen matches pins by name, but a SPICE instance connects by
+/// position, so the order is part of the cell's interface.
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct PortOrder {
+    /// The extracted `.subckt` line's ports, in order.
+    pub layout: Vec<String>,
+    /// The reference's, in order.
+    pub reference: Vec<String>,
+}
+
+impl PortOrder {
+    /// The two orders when they differ (`None` when the lines list the same ports in the
+    /// same order).
+    pub fn compare(layout: &[String], reference: &[String]) -> Option<PortOrder> {
+        (layout != reference).then(|| PortOrder { layout: layout.to_vec(), reference: reference.to_vec() })
+    }
+}
+
 #[derive(Debug, Clone, Default, Serialize)]
 pub struct LvsReport {
-    /// Final result says the circuits match uniquely, with no property or pin errors.
+    /// Final result says the circuits match uniquely, with no property or pin errors, and
+    /// the two `.subckt` lines list the ports in the same order.
     pub matched: bool,
+    /// The two port orders, when they differ.
+    pub port_order: Option<PortOrder>,
     /// The text after `Final result:`.
     pub final_result: String,
     pub property_errors: bool,
@@ -89,6 +116,13 @@ impl LvsReport {
     /// A few lines saying what differs, for a person.
     pub fn summary(&self) -> String {
         let mut lines = vec![format!("final result: {}", self.final_result)];
+        if let Some(order) = &self.port_order {
+            lines.push(format!(
+                "port order: layout `{}` vs reference `{}`",
+                order.layout.join(" "),
+                order.reference.join(" ")
+            ));
+        }
         lines.extend(self.property_mismatches.iter().map(|p| format!("property: {}", p.describe())));
         // What differs in the circuit first; pin matching only means something after.
         let groups = [
@@ -120,14 +154,16 @@ pub fn lvs(
 ) -> Result<LvsReport> {
     let extracted = existing_file(extracted)?;
     let reference = existing_file(reference)?;
+    let mut orders = Vec::new();
     for netlist in [&extracted, &reference] {
         let text = std::fs::read_to_string(netlist).map_err(|e| SignoffError::io(netlist, e))?;
-        if subckt_pins(&text, cell).is_none() {
+        let Some(pins) = subckt_pins(&text, cell) else {
             return Err(SignoffError::NoSuchSubckt {
                 netlist: netlist.clone(),
                 cell: cell.to_string(),
             });
-        }
+        };
+        orders.push(pins);
     }
     let dir = output_dir(out_dir)?;
     let reference_copy = dir.join(format!("{cell}.ref.spice"));
@@ -151,6 +187,8 @@ pub fn lvs(
     let run = run("netgen", &args, &dir)?;
     let mut result = read_netgen_report(&report, cell, &run.text())?;
     result.seconds = run.seconds;
+    result.port_order = PortOrder::compare(&orders[0], &orders[1]);
+    result.matched &= result.port_order.is_none();
     Ok(result)
 }
 
@@ -597,6 +635,26 @@ mod tests {
     const PINS: &str = include_str!("../../tests/cases/netgen_reports/pins_inv_1.txt");
     const TG: &str = "gatelabs__tg_1";
     const INV: &str = "sky130_fd_sc_hd__inv_1";
+
+    fn names(text: &str) -> Vec<String> {
+        text.split_whitespace().map(String::from).collect()
+    }
+
+    #[test]
+    fn port_orders_differ_when_two_ports_change_places_and_not_otherwise() {
+        let cdl = names("A EN EN_B VGND VNB VPB VPWR Y");
+        assert_eq!(PortOrder::compare(&cdl, &cdl), None);
+        for (layout, reference) in [("EN A EN_B VGND VNB VPB VPWR Y", "A EN EN_B VGND VNB VPB VPWR Y"), ("A EN EN_B VNB VGND VPB VPWR Y", "A EN EN_B VGND VNB VPB VPWR Y")] {
+            for (l, r) in [(layout, reference), (reference, layout)] {
+                let order = PortOrder::compare(&names(l), &names(r)).expect("two ports swapped");
+                assert_eq!((order.layout, order.reference), (names(l), names(r)));
+            }
+        }
+        // One port more or fewer is another order too (netgen reports the pin itself).
+        assert!(PortOrder::compare(&cdl[..7], &cdl).is_some());
+        let report = LvsReport { port_order: PortOrder::compare(&names("Y A"), &names("A Y")), ..Default::default() };
+        assert!(report.summary().contains("port order: layout `Y A` vs reference `A Y`"), "{}", report.summary());
+    }
     /// Every report above with the cell it compares.
     const REPORTS: [(&str, &str, &str); 6] = [
         ("match_tg_1", MATCH, TG),

@@ -7,7 +7,7 @@
 //! parsed from the tool's own output (never its exit code: netgen and `klayout -b` exit 0
 //! on failure). The Tcl and Python the runners drive live in `scripts/signoff/`.
 mod error;
-mod runner;
+pub(crate) mod runner;
 
 pub mod abut;
 pub mod abut_blame;
@@ -28,7 +28,7 @@ pub mod xor;
 pub use abut::{check_abutment, AbutCell, AbutmentReport};
 pub use drc::{DrcReport, RuleViolations};
 pub use error::{Result, SignoffError};
-pub use extract::{extract, Extraction};
+pub use extract::{extract, extract_in_order, Extraction};
 pub use gds_edit::{edit_gds, Edit, EditCount};
 pub use klayout_drc::{klayout_drc, klayout_drc_batch};
 pub use merge::{both_decks, DrcJob};

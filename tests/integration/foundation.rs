@@ -124,6 +124,7 @@ fn removing_the_only_contact_of_a_node_fails_lvs() {
     let ext = signoff::extract(&damaged, "gatelabs__tg_1", &gds.with_file_name("extract")).unwrap();
     let lvs = signoff::lvs(&ext.lvs_spice, &cdl, "gatelabs__tg_1", &gds.with_file_name("lvs")).unwrap();
     assert!(!lvs.matched, "{}", lvs.summary());
+    assert_eq!(lvs.port_order, None, "the ports keep their order: netgen alone fails it");
 }
 
 #[test]

@@ -47,5 +47,6 @@ mod views_cold;
 mod views_lef;
 mod views_libs;
 mod views_mag;
+mod views_pins;
 mod views_support;
 mod views_verilog;

@@ -1,13 +1,15 @@
 //! Slow tool tests of Magic extraction and netgen LVS on the kit inv_1 stand-in:
 //! `cargo test --release --test integration signoff_lvs::`. Matches as drawn; fails without a drain contact or
-//! against a reference with two pins swapped. On our own cells: a pin shorted to a rail is
+//! against a reference with two pins swapped. The kit's GDS carries no port order (Magic
+//! meets its labels VNB VPB VGND VPWR A Y), so these extractions number the ports in the
+//! kit netlist's order first, as the kit's own .mag views do. On our own cells: a pin shorted to a rail is
 //! named where it meets the rail and the netlists are still written; Magic's names of
 //! unlabelled nets give points on those nets' own shapes.
 use crate::grade_support;
 use gatelabs::grade::flat_gds::GdsFile;
 use gatelabs::signoff::extract::magic_net_position;
 use gatelabs::signoff::short::Short;
-use gatelabs::signoff::{self, edit_gds, extract, kit, lvs, Edit, Rect};
+use gatelabs::signoff::{self, edit_gds, extract, extract_in_order, kit, lvs, Edit, Rect};
 use gatelabs::tech::{GdsLayer, Layer};
 use std::path::{Path, PathBuf};
 
@@ -19,6 +21,11 @@ const LICON: GdsLayer = GdsLayer {
 
 fn test_dir(name: &str) -> PathBuf {
     signoff::build_dir("test").join(name)
+}
+
+/// The ports of the kit's inv_1 in its netlist's order.
+fn kit_order() -> Vec<String> {
+    extract::subckt_pins(&kit::subckt(INV).unwrap(), INV).unwrap()
 }
 
 fn inv_gds(dir: &Path) -> PathBuf {
@@ -37,10 +44,16 @@ fn reference(dir: &Path, text: &str) -> PathBuf {
 #[test]
 fn extracted_inv_matches_the_kit_netlist() {
     let dir = test_dir("lvs_match");
-    let ext = extract(&inv_gds(&dir), INV, &dir.join("ext")).unwrap();
-    let mut pins = ext.pins.clone();
-    pins.sort();
-    assert_eq!(pins, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+    // As Magic meets the labels, the order differs from the kit netlist's: LVS says so.
+    let unordered = extract(&inv_gds(&dir), INV, &dir.join("ext_unordered")).unwrap();
+    let report = lvs(&unordered.lvs_spice, &reference(&dir, &kit::subckt(INV).unwrap()), INV, &dir.join("lvs_unordered")).unwrap();
+    assert!(!report.matched && report.final_result.starts_with("Circuits match uniquely"), "{}", report.summary());
+    let order = report.port_order.as_ref().expect("another port order");
+    assert_eq!((&order.layout, &order.reference), (&unordered.pins, &kit_order()));
+    assert!(report.summary().contains(&format!("port order: layout `{}` vs reference `{}`", unordered.pins.join(" "), kit_order().join(" "))), "{}", report.summary());
+
+    let ext = extract_in_order(&inv_gds(&dir), INV, &dir.join("ext"), &kit_order()).unwrap();
+    assert_eq!(ext.pins, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
     assert!(!ext.ports_made_from_labels);
     let pex = std::fs::read_to_string(&ext.pex_spice).unwrap();
     let rc = std::fs::read_to_string(&ext.rc_spice).unwrap();
@@ -100,7 +113,7 @@ fn removing_the_nmos_drain_contacts_fails_lvs() {
 #[test]
 fn a_reference_with_swapped_pins_fails_lvs() {
     let dir = test_dir("lvs_swapped");
-    let ext = extract(&inv_gds(&dir), INV, &dir.join("ext")).unwrap();
+    let ext = extract_in_order(&inv_gds(&dir), INV, &dir.join("ext"), &kit_order()).unwrap();
     // Swap A and Y on the devices; the header keeps both names, so only pin matching can catch it.
     let swapped: String = kit::subckt(INV)
         .unwrap()
@@ -128,6 +141,7 @@ fn a_reference_with_swapped_pins_fails_lvs() {
     .unwrap();
     println!("{}", report.summary());
     assert!(!report.matched);
+    assert_eq!(report.port_order, None, "the header keeps its order");
     assert!(
         report.pin_matching_failed || !report.mismatched_pins.is_empty(),
         "{}",

@@ -1,5 +1,7 @@
 //! `extract`: Magic extraction into three netlists (devices only for LVS, with C, with R
-//! and C for simulation). Passes when the extracted subckt has every pin of the lab's
+//! and C for simulation), the layout's ports numbered first in the order of the lab
+//! reference's `.subckt` line (a student's `pins` line may list them in any order; see
+//! docs/labs.md). Passes when the extracted subckt has every pin of the lab's
 //! reference netlist and no two pins are one net; reports the device and parasitic
 //! counts. Pins shorted together fail here, each short named with where it is, and the
 //! later checks still run on the netlists Magic wrote.
@@ -27,7 +29,7 @@ impl Check for Extract {
             Some(pins) => pins,
             None => return Ok(Outcome::fail(format!("lab error: no .subckt {} in {}", ctx.lab.cell, ctx.lab.netlist.display()))),
         };
-        let extraction = match signoff::extract(&layout.gds, &layout.top, &ctx.work_dir.join("extract")) {
+        let extraction = match signoff::extract_in_order(&layout.gds, &layout.top, &ctx.work_dir.join("extract"), &reference_pins) {
             Ok(extraction) => extraction,
             Err(e) => return Ok(Outcome::fail(format!("extraction failed: {}", e.into_problem()?))),
         };

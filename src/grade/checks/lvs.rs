@@ -121,6 +121,9 @@ fn totals(p: &PropertyMismatch, d: &ListedDevice) -> Option<(i64, i64, i64)> {
 
 /// The circuits match uniquely with their pins, and every property difference is accepted
 /// (the reader refuses a report whose "Property errors were found." comes without them).
+/// The port order ([`LvsReport::port_order`]) is not judged: the extract check gave the
+/// layout's ports the lab reference's order before extraction, so what difference is left is
+/// a port the layout lacks or adds, which that check and netgen's pin table report.
 fn matches(report: &LvsReport, judged: &[Judged]) -> bool {
     report.final_result.starts_with("Circuits match uniquely")
         && !report.pin_matching_failed

@@ -94,6 +94,17 @@ A pin must be a net of some device (``pin `Z` is not on any device`` is reported
 met2 strip of the `double` frame); the wells are `VPB` and `VNB`. Each signal pin is
 labelled on li1 where its net has a contact.
 
+The `pins` lines also give the cell's port order, the order of the ports in its CDL's
+`.subckt` line, after the kit's CDL convention: the inputs in the order of the `pins` lines,
+then the cell's supplies and wells sorted by name (`VDDL VGND VNB VPB VPWR`, those the cell
+has), then the outputs (and inouts) in the order of the `pins` lines. `pins A:in B:in
+CIN:in COUT:out SUM:out` gives `A B CIN VGND VNB VPB VPWR COUT SUM`, as the kit's fa_1. The
+generator writes the labels in that order and numbers the .mag's ports in it, so Magic's
+extraction lists them so; the sign-off LVS fails a cell whose CDL lists them otherwise,
+naming both orders (a SPICE instance connects by position). The Verilog module (outputs
+first), the LEF and the Liberty files (pins by name) keep their own orders and name the same
+pins (tests/integration/views_pins.rs).
+
 ### `strip`
 
 `strip <kind> w=<um> [l=<um>] [row=<k>] : <tokens>`

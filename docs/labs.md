@@ -200,8 +200,8 @@ check of every submission passes.
 | `template` | The frame, read from the GDS: areaid.standardc with its corner at (0, 0), the frame's height (2.72 um `unithd`, 5.44 um `double`), a whole number of 0.46 um sites wide, the met1 rails across the full width with VPWR and VGND labels on met1, each signal pin labelled on li1 over li1 and no other li1 label, no shape outside the frame, and the implant, well and marker bands at each side edge at the heights the kit's cells draw them, so that the cell abuts every kit cell. The score is the share of these items that hold. |
 | `drc_magic` | Magic `drc(full)` with the cell between two kit tap cells and in a two-row abutment array (flipped, mirrored, beside itself and beside kit cells of every kit edge profile); a `double` cell also between a row of single-height kit cells below and one above. Lists rule names, counts and where the first violations are, and draws a PNG of a failing placement with its markers framed. |
 | `drc_klayout` | The same placements through the kit's KLayout deck (`sky130A_mr.drc` with front-end, back-end and off-grid rules). |
-| `extract` | Magic extracts three netlists: devices only (for LVS), with capacitance, and with resistance and capacitance (for the simulations). Fails when the extracted cell lacks a pin of the lab's netlist. |
-| `lvs` | netgen compares the extracted devices with the lab's netlist (`cells/<lab>/<lab>.cdl`). A width that differs from the reference's passes when the layout's total (fingers summed) lies in the device's range and fails naming the device, the value and the range; the finger count is free. A failure says first what differs in the circuit (device counts by model, then the nets of devices wired differently, with a position in um for each net Magic named itself), then the properties, then the pins (a pin on the wrong net, two pins swapped). |
+| `extract` | Magic extracts three netlists: devices only (for LVS), with capacitance, and with resistance and capacitance (for the simulations). Before extracting, the grader gives the layout's ports the order of the lab netlist's `.subckt` line (Magic's port indices), so the order of your `pins` line does not change the grade. Fails when the extracted cell lacks a pin of the lab's netlist. |
+| `lvs` | netgen compares the extracted devices with the lab's netlist (`cells/<lab>/<lab>.cdl`). A width that differs from the reference's passes when the layout's total (fingers summed) lies in the device's range and fails naming the device, the value and the range; the finger count is free. A failure says first what differs in the circuit (device counts by model, then the nets of devices wired differently, with a position in um for each net Magic named itself), then the properties, then the pins (a pin on the wrong net, two pins swapped). The library's sign-off LVS also fails a cell whose extracted `.subckt` line lists the ports in another order than its CDL (docs/format.md, `pins`); the grader does not judge that order, since `extract` set it. |
 | `sim` | The netlist with R and C in ngspice at tt 27 C 1.80 V and ss 125 C 1.60 V, over every legal input vector (the sheet says which inputs are complements), 50 ps input edges, 5 fF on each output, each vector held 2 ns and the outputs sampled 50 ps before its end. The order of the vectors reaches each checked output level from a vector that drives the output the other way, so a charge held on the load cannot pass. Each sample is compared with the lab's Verilog model (run in iverilog): a 0 at most 10 % of the supply, a 1 at least 90 %; vectors where the model leaves an output floating are not checked. The score is the share of right samples. |
 | `contention` | Level-shifter labs only (the others pass with "nothing to check"): the flip sweep on the R+C netlist at ss, tt and ff, -40, 27 and 125 C, VDDL 1.0, 1.2, 1.4, 1.6 and 1.8 V into VPWR 1.8 V (45 points), the input stepping up and back with 30 ns holds and 5 fF on the output. At each point the output must reach 90 % of its domain's supply after the input rises and 10 % after it falls, and still be there at the end of the hold; the static current drawn from each supply at the end of a 30 ns rest after each flip, with the output settled, must stay within the lab's limit (`static_current_limit_na` in `lab.toml`, ten times the reference's worst). Reports the worst flip time and the worst static current with their points. |
 

@@ -99,7 +99,32 @@ when MNA's W or L breaks that tie netgen pairs those pins the other way round an
 `Top level cell failed pin matching.`; the copy fails LVS, naming MNA and the property, as the
 others do (MPA's copies pair the pins by name).
 
-## Reports read whole
+## Port order
+
+netgen pairs a top cell's pins by name, so a CDL whose `.subckt` line lists two ports the other
+way round still matched; a SPICE instance connects by position, so the order is part of the
+cell's interface. Each cell's port order is one fact, given by its `pins` lines after the kit's
+CDL convention (docs/format.md, `pins`: inputs, supplies by name, outputs; fa28_1 `A B CIN VGND
+VNB VPB VPWR COUT SUM`, as the kit's fa_1). The generator writes the GDS labels in that order
+(Magic numbers a GDS's ports as it meets their labels) and numbers the .mag's ports in it,
+reading the numbers back (`write::mag`); a damaged copy keeps its input's label order
+(`signoff::gds_edit`). `signoff::lvs` compares the two `.subckt` lines and fails when they list
+the ports in another order, naming both (`port order: layout ... vs reference ...`), whatever
+netgen says.
+
+`tests/integration/signoff_lvs_cells.rs` holds each cell's order equal in five places (the
+CDL's `.subckt` line, the built layout's labels, the .mag's port indices, the extracted LVS
+and R+C netlists), and for every cell two copies of its CDL: one with its first two signal
+ports swapped in the `.subckt` line, one with its first two supply ports. Each must fail
+sign-off LVS on the order alone: netgen matches it uniquely, with no pin or property
+mismatch, and the report names both orders. The unchanged CDL is the case just inside: it
+matches (the first test of the module). `tests/integration/views_pins.rs` holds that the
+`.sym`, Verilog, LEF and every Liberty file of a cell name the CDL's pins with one direction
+each (each view in its own order). The kit's GDS carries no port order (Magic meets inv_1's
+labels as `VNB VPB VGND VPWR A Y`), so LVS of an extracted kit cell fails on the order unless
+the extraction is given the kit netlist's order first (`signoff::extract_in_order`,
+`signoff_lvs.rs`); the grader does the same with its lab's netlist (docs/labs.md).
+
 
 A zero read from half a report would pass a layout, so every DRC and LVS report is read to its end
 and its parts checked against each other before a verdict is taken from it, in sign-off
