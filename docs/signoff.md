@@ -125,6 +125,14 @@ labels as `VNB VPB VGND VPWR A Y`), so LVS of an extracted kit cell fails on the
 the extraction is given the kit netlist's order first (`signoff::extract_in_order`,
 `signoff_lvs.rs`); the grader does the same with its lab's netlist (docs/labs.md).
 
+Run `cargo test --release --test integration -- signoff_lvs_cells:: views_pins:: --test-threads 2`
+pinned to two cores (`taskset -c 0,1`) at commit 93ce8af on 2026-12-18: the five views of every
+cell in one order; all 32 swapped copies failed on the order alone with `Circuits match
+uniquely.` from netgen (tg_1's signals: `port order: layout A EN EN_B VGND VNB VPB VPWR Y vs
+reference EN A EN_B VGND VNB VPB VPWR Y`), 1.7 s after the extraction; the views of all 16 cells
+(276 Liberty files) name the same pins; the module and views_pins took 7.7 s with the shared
+extraction.
+
 
 A zero read from half a report would pass a layout, so every DRC and LVS report is read to its end
 and its parts checked against each other before a verdict is taken from it, in sign-off
