@@ -1,7 +1,7 @@
 # Magic extraction of a GDS top cell into three SPICE netlists, in the current folder:
 #   <top>.lvs.spice (devices only), <top>.pex.spice (+ C, cthresh 0), <top>.rc.spice (+ R and C).
-# The caller sets ::gds and ::top, and ::port_order (port names, space-separated; empty to
-# keep the order in which Magic met the GDS labels), then sources this file.
+# The caller sets ::gds and ::top, and may set ::port_order (port names, space-separated;
+# unset or empty keeps the order in which Magic met the GDS labels), then sources this file.
 # Output: SIGNOFF|time|<stage>|<ms>, SIGNOFF|ports|<n>, SIGNOFF|portmake,
 #   SIGNOFF|order|<port names in index order, space-separated>,
 #   SIGNOFF|scale|<um per internal unit>, SIGNOFF|short|<node>|<port>, SIGNOFF|done
@@ -21,7 +21,7 @@ if {[port first] < 0} {
     puts "SIGNOFF|portmake"
 }
 source [file join [file dirname [info script]] port_order.tcl]
-if {[llength $::port_order] > 0} {
+if {[info exists ::port_order] && [llength $::port_order] > 0} {
     gatelabs_set_port_order $::port_order
 }
 set order [gatelabs_ports]
