@@ -8,6 +8,7 @@ cd "$(dirname "$0")/.."
 need_apt=()
 command -v iverilog >/dev/null || need_apt+=(iverilog)
 command -v python3 >/dev/null || need_apt+=(python3 python3-venv)
+command -v patch >/dev/null || need_apt+=(patch)  # tests/faults/run.py applies the planted faults
 if [ ${#need_apt[@]} -gt 0 ]; then
   apt-get update -qq && apt-get install -y -qq "${need_apt[@]}"
 fi

@@ -492,6 +492,11 @@ lvs "$c1 {design}" "$c2 {design}" {NETGEN_SETUP} {so}/lvs.txt -json
             bad.append(f"{cur}: {l.strip()}")
     if bad:
         summary += " | " + "; ".join(dict.fromkeys(bad))
+    # where: the layout's side of netgen's NET and DEVICE mismatch listings (`Net: <name> |...`)
+    unmatched = [m.group(1) for m in re.finditer(r"^(?:Net|Instance):\s+(\S+)", txt, re.M)]
+    if not ok and unmatched:
+        shown = list(dict.fromkeys(unmatched))
+        summary += " | unmatched: " + ", ".join(shown[:8]) + (f" and {len(shown) - 8} more" if len(shown) > 8 else "")
     return ok, summary
 
 
