@@ -16,6 +16,9 @@ mod ci_scope;
 #[path = "../../tests/integration/charz_support.rs"]
 mod charz_support;
 #[allow(dead_code)]
+#[path = "../../tests/integration/gds_edit.rs"]
+mod gds_edit;
+#[allow(dead_code)]
 #[path = "../../tests/integration/grade_support.rs"]
 mod grade_support;
 #[path = "../../tests/integration/model_probe.rs"]

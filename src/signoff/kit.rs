@@ -1,9 +1,8 @@
-//! The kit's standard-cell library files (read at run time, never copied into the repo)
-//! and copying single kit cells out as stand-ins.
-use super::gds_edit::edit_gds;
+//! The kit's standard-cell library files (read at run time, never copied into the repo).
+//! The tests copy single kit cells out as stand-ins (tests/integration/gds_edit.rs).
 use super::{Result, SignoffError};
 use crate::tool;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 /// The kit's tap cell, placed at the ends of every sign-off row.
 pub const TAP: &str = "sky130_fd_sc_hd__tapvpwrvgnd_1";
@@ -16,11 +15,6 @@ pub fn gds() -> PathBuf {
 /// `sky130_fd_sc_hd.spice` of the kit (X devices with full `sky130_fd_pr__` models).
 pub fn spice() -> PathBuf {
     tool::sky130a().join("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-}
-
-/// Writes kit cell `cell` alone (flattened) to `out_gds`.
-pub fn copy_cell(cell: &str, out_gds: &Path) -> Result<()> {
-    edit_gds(&gds(), cell, &[], out_gds).map(|_| ())
 }
 
 /// The `.subckt cell ... .ends` block of the kit SPICE.

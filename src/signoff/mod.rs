@@ -7,14 +7,13 @@
 //! parsed from the tool's own output (never its exit code: netgen and `klayout -b` exit 0
 //! on failure). The Tcl and Python the runners drive live in `scripts/signoff/`.
 mod error;
-pub(crate) mod runner;
+pub mod runner;
 
 pub mod abut;
 pub mod abut_blame;
 pub mod cell;
 pub mod drc;
 pub mod extract;
-pub mod gds_edit;
 pub mod kit;
 pub mod klayout_drc;
 pub mod lvs;
@@ -29,7 +28,6 @@ pub use abut::{check_abutment, AbutCell, AbutmentReport};
 pub use drc::{DrcReport, RuleViolations};
 pub use error::{Result, SignoffError};
 pub use extract::{extract, extract_in_order, Extraction};
-pub use gds_edit::{edit_gds, Edit, EditCount};
 pub use klayout_drc::{klayout_drc, klayout_drc_batch};
 pub use merge::{both_decks, DrcJob};
 pub use lvs::{lvs, LvsReport};

@@ -18,14 +18,14 @@ pub(crate) fn existing_file(path: &Path) -> Result<PathBuf> {
 }
 
 /// Creates `dir` and returns it absolute.
-pub(crate) fn output_dir(dir: &Path) -> Result<PathBuf> {
+pub fn output_dir(dir: &Path) -> Result<PathBuf> {
     std::fs::create_dir_all(dir).map_err(|e| SignoffError::io(dir, e))?;
     std::path::absolute(dir).map_err(|e| SignoffError::io(dir, e))
 }
 
 /// Checks that `gds` exists, parses, and holds a cell named `top`; returns the absolute path.
 /// Done before any tool runs because Magic silently creates an empty cell for a wrong name.
-pub(crate) fn gds_with_cell(gds: &Path, top: &str) -> Result<PathBuf> {
+pub fn gds_with_cell(gds: &Path, top: &str) -> Result<PathBuf> {
     let gds = existing_file(gds)?;
     let bytes = std::fs::read(&gds).map_err(|e| SignoffError::io(&gds, e))?;
     let library = gds21::GdsLibrary::from_bytes(&bytes).map_err(|e| SignoffError::BadGds {
@@ -86,8 +86,14 @@ pub(crate) fn run_python<T: DeserializeOwned>(
     args: &[&str],
     dir: &Path,
 ) -> Result<T> {
+    run_python_script(&script(name), args, dir)
+}
+
+/// [`run_python`] of a script anywhere (the tests' own scripts live under tests/support/).
+pub fn run_python_script<T: DeserializeOwned>(script: &Path, args: &[&str], dir: &Path) -> Result<T> {
+    let name = script.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
+    let name = name.as_str();
     let python = python()?;
-    let script = script(name);
     let mut full: Vec<&str> = vec![script.to_str().unwrap_or_default()];
     full.extend_from_slice(args);
     let run = run(python.to_str().unwrap_or_default(), &full, dir)?;

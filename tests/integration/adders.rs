@@ -8,7 +8,8 @@ use gatelabs::adderbench::cells::{self, BenchCell, CellLogic, CellSource};
 use gatelabs::adderbench::report::{read_csv, status_text};
 use gatelabs::adderbench::{run_point, PointResult, Status, SweepPoint, FIRST_STEP_S};
 use gatelabs::charz::corner::Process;
-use gatelabs::signoff::{self, Edit, Rect};
+use gatelabs::signoff::{self, Rect};
+use crate::gds_edit::{Edit};
 use gatelabs::tech::Layer;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
@@ -181,7 +182,7 @@ fn contact_removed_fails(cell: &str, contact: Rect, output: &str) {
     let damaged_build = scratch(&format!("{cell}_damaged"));
     let damaged = damaged_build.join(format!("{cell}.gds"));
     let contact = Edit::Remove { layer: Layer::Licon1.drawing(), rect: contact };
-    let count = signoff::edit_gds(&gds, &format!("gatelabs__{cell}"), &[contact], &damaged).unwrap();
+    let count = crate::gds_edit::edit_gds(&gds, &format!("gatelabs__{cell}"), &[contact], &damaged).unwrap();
     assert_eq!(count.removed, 1);
     let logic = CellLogic {
         inputs: intact.inputs.clone(),

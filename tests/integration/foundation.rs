@@ -2,7 +2,8 @@
 //! trip, committed LEF equal to the regenerated one and accepted by OpenROAD, sign-off
 //! clean, and each sign-off check shown to bite on a damaged copy.
 use gatelabs::build::CellSources;
-use gatelabs::signoff::{self, Edit, Rect};
+use gatelabs::signoff::{self, Rect};
+use crate::gds_edit::{Edit};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
 
@@ -105,7 +106,7 @@ fn a_spacing_cut_fails_both_drc_decks() {
     let damaged = gds.with_file_name("damaged.gds");
     // A met1 strip 0.07 um above the VGND rail (m1.2 needs 0.14 um).
     let sliver = Edit::Add { layer: Layer::Met1.drawing(), rect: Rect::new(0.60, 0.31, 1.20, 0.50) };
-    signoff::edit_gds(&gds, "gatelabs__tg_1", &[sliver], &damaged).unwrap();
+    crate::gds_edit::edit_gds(&gds, "gatelabs__tg_1", &[sliver], &damaged).unwrap();
     let placed = signoff::tap_wrap(&damaged, "gatelabs__tg_1", &gds.with_file_name("wrapped.gds")).unwrap();
     let magic = signoff::magic_drc(&placed.gds, &placed.top, &gds.with_file_name("magic")).unwrap();
     let klayout = signoff::klayout_drc(&placed.gds, &placed.top, &gds.with_file_name("klayout")).unwrap();
@@ -119,7 +120,7 @@ fn removing_the_only_contact_of_a_node_fails_lvs() {
     let damaged = gds.with_file_name("damaged.gds");
     // The single licon of the nfet's Y diffusion (column x = 0.76 um).
     let contact = Edit::Remove { layer: Layer::Licon1.drawing(), rect: Rect::new(0.66, 0.30, 0.86, 0.54) };
-    let count = signoff::edit_gds(&gds, "gatelabs__tg_1", &[contact], &damaged).unwrap();
+    let count = crate::gds_edit::edit_gds(&gds, "gatelabs__tg_1", &[contact], &damaged).unwrap();
     assert_eq!(count.removed, 1);
     let ext = signoff::extract(&damaged, "gatelabs__tg_1", &gds.with_file_name("extract")).unwrap();
     let lvs = signoff::lvs(&ext.lvs_spice, &cdl, "gatelabs__tg_1", &gds.with_file_name("lvs")).unwrap();

@@ -2,7 +2,8 @@
 //! staging each case as a submission folder named after it, and scratch folders.
 use gatelabs::build::CellSources;
 use gatelabs::grade::{lab, Grader};
-use gatelabs::signoff::{edit_gds, Edit, Rect};
+use gatelabs::signoff::{Rect};
+use crate::gds_edit::{edit_gds, Edit};
 use gatelabs::tech::GdsLayer;
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
@@ -247,7 +248,7 @@ fn save_as_mag(gds: &Path, cell: &str, mask_hints: bool, mag: &Path) {
 /// Kit cell `kit_cell`, flattened, under the name `cell` in `gds` (made at test time from
 /// the kit, never committed): a correct circuit of another topology than ours.
 fn kit_renamed(kit_cell: &str, cell: &str, gds: &Path) {
-    gatelabs::signoff::kit::copy_cell(kit_cell, gds).unwrap();
+    crate::gds_edit::copy_kit_cell(kit_cell, gds).unwrap();
     let mut library = gds21::GdsLibrary::load(gds).unwrap();
     for s in library.structs.iter_mut().filter(|s| s.name == kit_cell) {
         s.name = cell.to_string();

@@ -4,7 +4,8 @@
 //! rest (lsdn_1), and damaged copies that each of those checks must fail.
 use gatelabs::build::CellSources;
 use gatelabs::crossing;
-use gatelabs::signoff::{self, Edit, Rect};
+use gatelabs::signoff::{self, Rect};
+use crate::gds_edit::{Edit};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
 use crate::views_support;
@@ -56,7 +57,7 @@ fn a_fault_only_kit_rows_meet_fails_the_kit_row_placement() {
     // Poly just below the cell's bottom edge: nothing of the cell or the tap cells is
     // there, but the flipped kit row below has its nfets' diffusion and gates there.
     let poly = Edit::Add { layer: Layer::Poly.drawing(), rect: Rect::new(0.50, -0.30, 6.80, -0.15) };
-    signoff::edit_gds(&gds, TOP, &[poly], &damaged).unwrap();
+    crate::gds_edit::edit_gds(&gds, TOP, &[poly], &damaged).unwrap();
     let taps = signoff::tap_wrap(&damaged, TOP, &gds.with_file_name("taps.gds")).unwrap();
     let klayout_taps = signoff::klayout_drc(&taps.gds, &taps.top, &gds.with_file_name("klayout_taps")).unwrap();
     let rows = signoff::beside_kit_rows(&damaged, TOP, &gds.with_file_name("rows.gds")).unwrap();

@@ -21,6 +21,7 @@ mod docs_format;
 mod docs_labs;
 mod docs_unmet;
 mod foundation;
+mod gds_edit;
 mod grade_bad_input;
 mod grade_cases;
 mod grade_cli;

@@ -9,7 +9,8 @@ use crate::grade_bad_input::on_path;
 use crate::grade_support as support;
 
 use gatelabs::build::CellSources;
-use gatelabs::signoff::{edit_gds, Edit, Rect};
+use gatelabs::signoff::{Rect};
+use crate::gds_edit::{edit_gds, Edit};
 use gatelabs::tech::Layer;
 use std::os::unix::fs::PermissionsExt;
 use std::path::{Path, PathBuf};

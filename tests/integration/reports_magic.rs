@@ -6,7 +6,8 @@
 use crate::grade_bad_input::on_path;
 use crate::grade_support as support;
 use gatelabs::build::CellSources;
-use gatelabs::signoff::{self, Edit, Rect};
+use gatelabs::signoff::Rect;
+use crate::gds_edit::{Edit};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -99,7 +100,7 @@ fn assert_other_scripts_untouched(shim: &Path) {
 /// plants it: Magic lists 4 overlapping boxes for it between taps.
 fn plant_sliver(gds: &Path, damaged: &Path) {
     let sliver = Edit::Add { layer: Layer::Met1.drawing(), rect: Rect::new(0.60, 0.31, 1.20, 0.50) };
-    let count = signoff::edit_gds(gds, "gatelabs__tg_1", &[sliver], damaged).unwrap();
+    let count = crate::gds_edit::edit_gds(gds, "gatelabs__tg_1", &[sliver], damaged).unwrap();
     assert_eq!(count.added, 1);
 }
 

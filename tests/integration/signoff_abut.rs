@@ -4,7 +4,8 @@
 //! its gate contacts forms its own class and is caught, its errors laid on it alone.
 use gatelabs::build::CellSources;
 use gatelabs::layout::{self as cell_layout, Layout, Shape};
-use gatelabs::signoff::{self, check_abutment, edit_gds, AbutCell, Edit, Rect};
+use gatelabs::signoff::{self, check_abutment, AbutCell, Rect};
+use crate::gds_edit::{edit_gds, Edit};
 use gatelabs::tech::Layer;
 use std::path::{Path, PathBuf};
 

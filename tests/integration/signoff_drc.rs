@@ -1,8 +1,7 @@
 //! Slow tool tests of the DRC runners and placement wrappers on the kit inv_1 stand-in:
 //! `cargo test --release --test integration signoff_drc::`. Clean in context, dirty when a sliver is drawn.
-use gatelabs::signoff::{
-    self, abutment_array, edit_gds, kit, klayout_drc, magic_drc, render_png, tap_wrap, Edit, Rect,
-};
+use gatelabs::signoff::{self, abutment_array, klayout_drc, magic_drc, render_png, tap_wrap, Rect};
+use crate::gds_edit::{edit_gds, Edit};
 use gatelabs::tech::GdsLayer;
 use std::path::PathBuf;
 
@@ -23,7 +22,7 @@ fn test_dir(name: &str) -> PathBuf {
 /// The kit inv_1 copied out alone into a test GDS.
 fn inv_gds(dir: &std::path::Path) -> PathBuf {
     let gds = dir.join("inv_1.gds");
-    kit::copy_cell(INV, &gds).expect("copy kit inv_1");
+    crate::gds_edit::copy_kit_cell(INV, &gds).expect("copy kit inv_1");
     gds
 }
 

@@ -9,7 +9,8 @@ use crate::grade_support;
 use gatelabs::grade::flat_gds::GdsFile;
 use gatelabs::signoff::extract::magic_net_position;
 use gatelabs::signoff::short::Short;
-use gatelabs::signoff::{self, edit_gds, extract, extract_in_order, kit, lvs, Edit, Rect};
+use gatelabs::signoff::{self, extract, extract_in_order, kit, lvs, Rect};
+use crate::gds_edit::{edit_gds, Edit};
 use gatelabs::tech::{GdsLayer, Layer};
 use std::path::{Path, PathBuf};
 
@@ -30,7 +31,7 @@ fn kit_order() -> Vec<String> {
 
 fn inv_gds(dir: &Path) -> PathBuf {
     let gds = dir.join("inv_1.gds");
-    kit::copy_cell(INV, &gds).expect("copy kit inv_1");
+    crate::gds_edit::copy_kit_cell(INV, &gds).expect("copy kit inv_1");
     gds
 }
 

@@ -1,5 +1,6 @@
 //! Slow tool test of the XOR uniqueness check: `cargo test --release --test integration signoff_xor::`.
-use gatelabs::signoff::{self, edit_gds, kit, xor_against_kit, Edit, Rect};
+use gatelabs::signoff::{self, xor_against_kit, Rect};
+use crate::gds_edit::{edit_gds, Edit};
 use gatelabs::tech::GdsLayer;
 
 const INV: &str = "sky130_fd_sc_hd__inv_1";
@@ -8,7 +9,7 @@ const INV: &str = "sky130_fd_sc_hd__inv_1";
 fn a_kit_copy_equals_its_kit_cell_and_a_changed_one_does_not() {
     let dir = signoff::build_dir("test").join("xor");
     let gds = dir.join("inv_1.gds");
-    kit::copy_cell(INV, &gds).unwrap();
+    crate::gds_edit::copy_kit_cell(INV, &gds).unwrap();
     let same = xor_against_kit(&gds, INV).unwrap();
     assert_eq!(same.equal_kit_cell(), Some(INV));
     assert!(

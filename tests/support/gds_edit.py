@@ -1,6 +1,6 @@
-"""Write a copy of a GDS top cell (flattened, so every edit lands in one cell) with shapes
-added or removed: used to make damaged copies that sign-off must reject, and to copy a
-single kit cell out of the kit library.
+"""Test support (tests/integration/gds_edit.rs): write a copy of a GDS top cell (flattened, so
+every edit lands in one cell) with shapes added or removed: the tests' damaged copies that
+sign-off must reject, and plain copies of a single kit cell out of the kit library.
 
 usage: gds_edit.py IN_GDS TOP OUT_GDS EDITS_JSON
 EDITS_JSON: a list of {"op": "add"|"remove", "layer": L, "datatype": D, "box": [x1, y1, x2, y2]} in um;
@@ -8,11 +8,15 @@ EDITS_JSON: a list of {"op": "add"|"remove", "layer": L, "datatype": D, "box": [
 prints: SIGNOFF_RESULT {"added": n, "removed": n}
 """
 import json
+import os
 import sys
 
 import klayout.db as db
 
-from cellframe import emit, fail, load_top
+sys.dont_write_bytecode = True  # nothing written beside the sources
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
+                                "scripts", "signoff"))
+from cellframe import emit, fail, load_top  # noqa: E402
 
 
 def main():

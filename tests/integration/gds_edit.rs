@@ -1,13 +1,14 @@
-//! Damaged (or plainly copied) GDS cells: add or remove rectangles on a layer of a
-//! flattened copy, so tests can prove a check fails on a broken cell.
+//! Test support: damaged (or plainly copied) GDS cells: add or remove rectangles on a layer
+//! of a flattened copy (tests/support/gds_edit.py), so tests can prove a check fails on a
+//! broken cell; single kit cells copied out as stand-ins.
 //!
 //! KLayout writes a cell's texts layer by layer, while Magic numbers a GDS's ports in the
 //! order it meets their labels (the cell's port order, see `write::gds`): the copy gets its
 //! texts back in the input's order ([`keep_text_order`]), so an edit changes the port order
 //! no more than it changes anything else it does not name.
-use super::runner::{gds_with_cell, output_dir, run_python};
-use super::{Rect, Result, SignoffError};
-use crate::tech::GdsLayer;
+use gatelabs::signoff::runner::{gds_with_cell, output_dir, run_python_script};
+use gatelabs::signoff::{kit, Rect, Result, SignoffError};
+use gatelabs::tech::GdsLayer;
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
@@ -45,9 +46,15 @@ pub fn edit_gds(
         out_gds.to_str().unwrap_or_default(),
         edits.as_str(),
     ];
-    let count = run_python("gds_edit.py", &args, &dir)?;
+    let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/support/gds_edit.py");
+    let count = run_python_script(&script, &args, &dir)?;
     keep_text_order(&gds, top, &out_gds)?;
     Ok(count)
+}
+
+/// Writes kit cell `cell` alone (flattened) to `out_gds`.
+pub fn copy_kit_cell(cell: &str, out_gds: &Path) -> Result<()> {
+    edit_gds(&kit::gds(), cell, &[], out_gds).map(|_| ())
 }
 
 /// Puts the texts of `top` in `output` in the order its texts have in `input` (texts whose

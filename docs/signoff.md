@@ -108,7 +108,7 @@ CDL convention (docs/format.md, `pins`: inputs, supplies by name, outputs; fa28_
 VNB VPB VPWR COUT SUM`, as the kit's fa_1). The generator writes the GDS labels in that order
 (Magic numbers a GDS's ports as it meets their labels) and numbers the .mag's ports in it,
 reading the numbers back (`write::mag`); a damaged copy keeps its input's label order
-(`signoff::gds_edit`). `signoff::lvs` compares the two `.subckt` lines and fails when they list
+(the tests' `gds_edit`). `signoff::lvs` compares the two `.subckt` lines and fails when they list
 the ports in another order, naming both (`port order: layout ... vs reference ...`), whatever
 netgen says.
 
