@@ -40,7 +40,8 @@ blocks() {
   local share=$(( $(nproc) / jobs ))
   [ "$share" -ge 1 ] || share=1
   rm -rf "$logs"; mkdir -p "$logs"
-  local names=() cmds=()
+  local names=() cmds=() py=.venv/bin/python
+  [ -x "$py" ] || py=python3
   add() { names+=("$1"); shift; cmds+=("$* --nproc $share"); }
   add "4-bit chains damaged, one block: kit chain with swapped sums, our first chain cell with a moved LEF pin (each must be rejected by its own check)" \
     bash blocks/chains/run.sh damaged
@@ -49,7 +50,10 @@ blocks() {
   add "allcells block, our cells abutting each other (every group of 5 in one block)" bash blocks/allcells/run.sh abutted
   add "domains block (M3 cells, VDDL strap) and its VDDL-VPWR short (must be rejected)" bash blocks/domains/run.sh test
   add "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real
-  add "allcells block with a damaged LEF (must be rejected)" bash blocks/allcells/run.sh damaged
+  # The planted block faults (tests/faults/faults.toml): each run copies what its flow reads,
+  # plants its faults in the copy and runs the ordinary flow on it; each fault's check must fail.
+  add "planted faults: allcells block with tg_1's Y LEF pin moved (netgen lvs must fail)" \
+    "$py" tests/faults/run.py allcells-lef
   add "allcells block abutting, one NPC band moved (must be rejected)" bash blocks/allcells/run.sh abutted-damaged
   local i pids=() begun=() running=0 next=0 done_count=0
   report() {

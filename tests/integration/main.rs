@@ -20,6 +20,7 @@ mod ci_times;
 mod docs_format;
 mod docs_labs;
 mod docs_unmet;
+mod faults_list;
 mod foundation;
 mod gds_edit;
 mod grade_bad_input;

@@ -1,6 +1,7 @@
 //! LEF pins against the layout (views::lef_check): every committed cell's LEF pin rectangles
 //! lie on drawn shapes of their nets in a freshly built GDS, and damaged copies are caught:
-//! tg_1's A pin rectangle moved to empty space, and moved onto the Y net.
+//! tg_1's A pin rectangle moved to empty space, and moved onto the Y net; every cell's first
+//! input moved off its shape (the specification's LEF damage, section 10.9, on every design).
 use gatelabs::build::CellSources;
 use gatelabs::views::cell::lef_size;
 use gatelabs::views::cell_name;
@@ -78,6 +79,10 @@ fn move_first_rect(lef: &str, pin: &str, to: Box2) -> String {
 
 /// A spot of size `w` x `h` inside the cell (away from the rails) touching no li1 shape.
 fn empty_li1_spot(gds: &Path, top: &str, width: i64, w: i64, h: i64) -> Box2 {
+    find_empty_li1_spot(gds, top, width, w, h).unwrap_or_else(|| panic!("no empty li1 spot in {top}"))
+}
+
+fn find_empty_li1_spot(gds: &Path, top: &str, width: i64, w: i64, h: i64) -> Option<Box2> {
     let shapes = lef_check::gds_net_shapes(gds, top).unwrap();
     let li1: Vec<Box2> = shapes.by_layer["li1"].iter().map(|s| s.0).collect();
     let gap = 200; // keep clear of neighbours by more than the li1 spacing
@@ -87,11 +92,48 @@ fn empty_li1_spot(gds: &Path, top: &str, width: i64, w: i64, h: i64) -> Box2 {
             if li1.iter().all(|s| {
                 s.2 + gap <= r.0 || r.2 + gap <= s.0 || s.3 + gap <= r.1 || r.3 + gap <= s.1
             }) {
-                return r;
+                return Some(r);
             }
         }
     }
-    panic!("no empty li1 spot in {top}");
+    None
+}
+
+/// The specification's LEF damage (section 10.9) on every cell: the first rectangle of the
+/// cell's first input pin (its CDL's first port) moved to empty li1 space, or where the cell has
+/// none, onto the first rectangle of its last output; the LEF check must name that pin alone.
+#[test]
+fn every_cells_first_input_moved_off_its_shape_is_caught() {
+    use rayon::prelude::*;
+    let cells = covered_cells();
+    let problems: Vec<String> = cells
+        .par_iter()
+        .filter_map(|dir| {
+            let short = dir.file_name().unwrap().to_string_lossy().into_owned();
+            let top = cell_name(&short);
+            let gds = built_gds(&short, "moved_pin");
+            let lef_text = std::fs::read_to_string(dir.join(format!("{short}.lef"))).unwrap();
+            let cdl = std::fs::read_to_string(dir.join(format!("{short}.cdl"))).unwrap();
+            let ports = gatelabs::signoff::extract::subckt_pins(&cdl, &top).unwrap();
+            let (pin, last) = (ports.first().unwrap().clone(), ports.last().unwrap().clone());
+            let rects = lef_check::lef_pin_rects(&lef_text, &top).unwrap();
+            let first = rects.iter().find(|r| r.pin == pin).unwrap().rect;
+            let (w, h) = (first.2 - first.0, first.3 - first.1);
+            let width = (lef_size(&lef_text).unwrap().0 * 1e3).round() as i64;
+            let spot = find_empty_li1_spot(&gds, &top, width, w, h).unwrap_or_else(|| {
+                let o = rects.iter().find(|r| r.pin == last).unwrap().rect;
+                (o.0, o.1, o.0 + (o.2 - o.0).min(w), o.1 + (o.3 - o.1).min(h))
+            });
+            let damaged = tmp(&format!("moved_pin/{short}_damaged.lef"));
+            std::fs::write(&damaged, move_first_rect(&lef_text, &pin, spot)).unwrap();
+            let check = lef_check::check(&damaged, &gds, &top).unwrap();
+            println!("{short}: pin {pin} moved to {spot:?}: {:?}", check.problems);
+            let named = !check.problems.is_empty() && check.problems.iter().all(|p| p.starts_with(&format!("pin {pin} ")));
+            (check.passes() || !named).then(|| format!("{short}: pin {pin} moved to {spot:?}: {:?}", check.problems))
+        })
+        .collect();
+    assert_eq!(cells.len(), 16);
+    assert!(problems.is_empty(), "moved pins not caught, or others named:\n{}", problems.join("\n"));
 }
 
 #[test]
