@@ -319,31 +319,36 @@ def abut_checks(text, groups, pairs, widths):
 
 
 def markers_by_group(markers, groups, boxes):
-    """How many DRC markers (each a list of (x, y) points in um) lie near each group's rows (within
-    MARKER_MARGIN), those near none counted as outside the groups: 'group 1 (...): 3, ...'."""
+    """How many DRC markers (each (rule or None, a list of (x, y) points in um)) lie near each
+    group's rows (within MARKER_MARGIN), those near none counted as outside the groups, by rule
+    where the report names it: 'group 1 (...): npc.1:3 npc.2:1, ...', 'group 0 (...): 2'."""
     where = {}
-    for pts in markers:
+    for rule, pts in markers:
         hit = [group_label(k, g) for k, (g, b) in enumerate(zip(groups, boxes)) if b and
                any(b[0] - MARKER_MARGIN <= x <= b[2] + MARKER_MARGIN and
                    b[1] - MARKER_MARGIN <= y <= b[3] + MARKER_MARGIN for x, y in pts)]
         for label in hit or ["outside the groups"]:
-            where[label] = where.get(label, 0) + 1
-    return ", ".join(f"{w}: {c}" for w, c in where.items()) or "no marker coordinates in the report"
+            rules = where.setdefault(label, {})
+            rules[rule] = rules.get(rule, 0) + 1
+    return ", ".join(f"{w}: " + " ".join(f"{r}:{c}" if r else str(c) for r, c in sorted(
+        rules.items(), key=lambda rc: rc[0] or "")) for w, rules in where.items()) or "no marker coordinates in the report"
 
 
 def klayout_markers(rpt):
-    """The points of every item in the kit deck's report (um, the block's coordinates)."""
+    """(rule, points) of every item in the kit deck's report (um, the block's coordinates)."""
     if not os.path.isfile(rpt):
         return []
-    return [[(float(x), float(y)) for x, y in re.findall(r"(-?[\d.]+),(-?[\d.]+)", " ".join(
-        v.text or "" for v in it.iter("value")))] for it in ET.parse(rpt).getroot().findall("./items/item")]
+    return [((it.findtext("category") or "").strip().strip("'") or None,
+             [(float(x), float(y)) for x, y in re.findall(r"(-?[\d.]+),(-?[\d.]+)", " ".join(
+                 v.text or "" for v in it.iter("value")))]) for it in ET.parse(rpt).getroot().findall("./items/item")]
 
 
 def magic_markers(path):
-    """The boxes Magic's DRC marked (signoff/magic_drc_boxes.txt: x0 y0 x1 y1 in um a line)."""
+    """(None, the box's corners) of each box Magic's DRC marked (signoff/magic_drc_boxes.txt:
+    x0 y0 x1 y1 in um, then the rule's sentence, a line; the sentence is left out of the counts)."""
     if not os.path.isfile(path):
         return []
-    return [[(b[0], b[1]), (b[2], b[3])] for b in
+    return [(None, [(b[0], b[1]), (b[2], b[3])]) for b in
             (list(map(float, l.split()[:4])) for l in open(path) if l.strip())]
 
 
