@@ -1,6 +1,5 @@
 # Block-level flows (OpenROAD/ORFS on sky130hd + sign-off). Outputs under build/blocks/.
 #   make -C blocks allcells                 every row cell of ours (blocks/allcells/cells.txt): PASS/FAIL
-#   make -C blocks allcells-damaged         same with one LEF pin moved off its shape: PASS = rejected
 #   make -C blocks chains-test              4-bit ripple-carry chains (blocks/chains/chains.txt)
 #   make -C blocks chains                   every chain (4 and 8 bits)
 #   make -C blocks chains-damaged           4-bit kit chain routed with S1/S2 swapped: PASS = rejected
@@ -8,12 +7,10 @@
 #   make -C blocks domains-damaged          the same with lsup_1's X LEF pin moved: PASS = rejected
 #   make -C blocks refresh                  every chain and the allcells block, their committed
 #                                           reports replaced by this run's (make blocks-refresh)
-.PHONY: allcells allcells-damaged chains chains-test chains-damaged domains domains-damaged refresh clean
+.PHONY: allcells chains chains-test chains-damaged domains domains-damaged refresh clean
 RUN := $(CURDIR)/allcells/run.sh
 allcells:
 	$(RUN) real
-allcells-damaged:
-	$(RUN) damaged
 chains-test:
 	$(CURDIR)/chains/run.sh test
 chains:

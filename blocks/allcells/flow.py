@@ -12,16 +12,20 @@ order and the flipped row above in reverse order (so b|a sits over a|b and the r
 kit taps only at both ends of each row, fixed before global placement (abut_place.tcl). Each group
 is its own pair of rows, the pairs at different heights of one die with free rows between them, so
 one ORFS run and one sign-off cover every group. The run checks in 6_final.def, group by group, that
-the rows are still abutting, nothing between them, and that the same check sees a gap in a copy of
-the DEF with one cell moved a site; DRC markers are reported with the group whose rows they hit.
+the rows are still abutting, nothing between them (check names `abutted rows, group <k>`, the
+details naming the instances); DRC markers are reported with the group whose rows they hit, by
+rule where the kit deck names it.
 
 OpenSTA's report is written to the work folder (timing.rpt); with --timing-report it is compared with
 that committed copy (blocks/common/compare_reports.py states the tolerances), or with --refresh
 replaces it.
 
-Exit status: 0 on PASS, 1 on FAIL, 3 when a tool had to be stopped (no verdict). With --damage the
-roles flip: a LEF pin of one of our cells is moved off its shape and the run must FAIL in sign-off
-(exit 0 if it did, 1 if the damage went unseen).
+The flow judges what it is given: the planted faults that show its checks bite (a LEF pin moved,
+an NPC band moved) are test material: tests/faults/run.py applies them to copies of its inputs
+(tests/faults/faults.toml lists them).
+
+Exit status: 0 on PASS, 1 on FAIL, 3 when a tool had to be stopped (no verdict). summary.json in
+the work folder holds {"pass", "checks": [{"check", "ok", "detail"}], "times"}.
 
 Inputs for each cell name N listed in --cells (one a line, '#' comments; optional per-pin roles, see
 read_cell_list):
@@ -42,7 +46,7 @@ import xml.etree.ElementTree as ET
 sys.dont_write_bytecode = True  # no __pycache__ beside the sources: runs write only under build/
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "common"))
 from blockflow import (KIT, OURS, POWER_PINS, ROW_H, SITE_W, TIMES,  # noqa: E402
-                       committed_copy, cores_available, damage_lef, exit_status, floorplan, found_faults, gds_top_cells,
+                       committed_copy, cores_available, exit_status, floorplan, gds_top_cells,
                        lib_cell_pins, log, log_times_and_checks, parse_lef_macro, passed, route_and_sign_off,
                        sta, write_config)
 
@@ -121,40 +125,6 @@ def check_inputs(root, cells, lib_path):
             dirs[p] = roles.get(p) or (lib_pins or {}).get(p) or mac["pins"][p]["dir"]
         info[name] = {"gds": gds, "lef": lef, "cdl": cdl, "mac": mac, "dirs": dirs, "cdl_pins": cdl_pins}
     return info, problems
-
-
-# ---------------------------------------------------------------------------------------------
-# damaged copies (--damage-npc; --damage uses blockflow.damage_lef)
-# ---------------------------------------------------------------------------------------------
-def shift_in_def(text, inst, dx_dbu):
-    """The DEF `text` with instance `inst` moved right by dx_dbu (a damaged copy for check_abutted)."""
-    pattern = r"(^\s*-\s+%s\s+\S+\s+\+\s+\w+\s+\(\s*)(-?\d+)" % re.escape(inst)
-    return re.sub(pattern, lambda m: m.group(1) + str(int(m.group(2)) + dx_dbu), text, count=1, flags=re.M)
-
-
-def damage_npc(src, dst, top, shift_um=0.2):
-    """Move the cell's full-width NPC band up by shift_um (0.2 um: 0.975-1.345 back to 1.175-1.545,
-    where most of our cells drew it before the abutment rule). Returns what was done."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(src)
-    cell = ly.cell(top)
-    npc = ly.layer(95, 20)
-    # the frame: prBoundary (our cells), else areaid.standardc
-    frame = next((cell.bbox_per_layer(i) for i in (ly.find_layer(235, 4), ly.find_layer(81, 4))
-                  if i is not None and not cell.bbox_per_layer(i).empty()), cell.bbox())
-    moved = []
-    for shape in list(cell.shapes(npc).each()):
-        box = shape.bbox()
-        if box.left <= frame.left and box.right >= frame.right:
-            shape.transform(kdb.Trans(0, round(shift_um / ly.dbu)))
-            moved.append(shape.bbox())
-    if not moved:
-        sys.exit(f"damage: no full-width NPC band in {top} of {src}")
-    os.makedirs(os.path.dirname(dst), exist_ok=True)
-    ly.write(dst)
-    return "NPC band moved up %.2f um to y %s (GDS %s)" % (
-        shift_um, ", ".join(f"{b.bottom * ly.dbu:.3f}-{b.top * ly.dbu:.3f}" for b in moved), dst)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -299,9 +269,8 @@ def pair_boxes(text, pairs, widths):
 
 
 def abut_checks(text, groups, pairs, widths):
-    """Per group: its rows abutting (check_abutted, and clear of every other group's rows), and the
-    same check on a copy of the DEF with the group's second cell a site to the right, which must see
-    the gap. Names and details say which group."""
+    """Per group: its rows abutting (check_abutted, and clear of every other group's rows). Names
+    and details say which group; returns (checks, each pair's frame)."""
     checks = []
     boxes = pair_boxes(text, pairs, widths)
     for k, (group, rows, box) in enumerate(zip(groups, pairs, boxes)):
@@ -312,9 +281,6 @@ def abut_checks(text, groups, pairs, widths):
             ok, why = False, why + "; rows shared with group " + ", ".join(map(str, shared))
         names = " ".join(n for n, _ in group)
         checks.append((f"abutted rows, group {k}", ok, f"{names}: {why}"))
-        moved = shift_in_def(text, rows[0][1], round(SITE_W * 1000))
-        seen, why = check_abutted(moved, rows, widths)
-        checks.append((f"abutted rows, moved, group {k}", not seen, f"{names}: {rows[0][1]} one site right: {why}"))
     return checks, boxes
 
 
@@ -361,10 +327,6 @@ def main():
     ap.add_argument("--lib", default=None, help="our Liberty (default <root>/build/lib/gatelabs__tt_027C_1v80.lib, from make libs)")
     ap.add_argument("--work", default=None, help="work folder (default <repo>/build/blocks/allcells/<tag>)")
     ap.add_argument("--tag", default="real")
-    ap.add_argument("--damage", default=None, metavar="CELL[:PIN]",
-                    help="move a LEF pin of CELL (default its first output) off its shape; run must FAIL")
-    ap.add_argument("--damage-npc", default=None, metavar="CELL",
-                    help="move CELL's NPC band 0.2 um up in its GDS; the kit deck must report npc.1")
     ap.add_argument("--timing-report", default=None,
                     help="the committed STA report this run's (work/timing.rpt) is compared with")
     ap.add_argument("--refresh", action="store_true",
@@ -377,8 +339,6 @@ def main():
     ap.add_argument("--abut-group", type=int, default=ABUT_GROUP,
                     help="cells per group with --abut (each shares its first cell with the group before)")
     a = ap.parse_args()
-    if a.timing_report and (a.damage or a.damage_npc):
-        ap.error("--timing-report is for the block itself, not a damaged copy")
     if a.refresh and not a.timing_report:
         ap.error("--refresh replaces the --timing-report file: name it")
     if a.abut_group < 2:
@@ -406,30 +366,6 @@ def main():
         log(f"  cell {OURS}{n}: {d['mac']['w']:.2f} x {d['mac']['h']:.2f} um, pins " +
             ", ".join(f"{p}:{r}" for p, r in d["dirs"].items()))
 
-    lefs = {n: d["lef"] for n, d in info.items()}
-    damage_note = None
-    if a.damage:
-        dc, _, dp = a.damage.partition(":")
-        if dc not in info:
-            log(f"FAIL: --damage cell {dc} not in the list"); return 1
-        if not dp:
-            outs = [p for p, r in info[dc]["dirs"].items() if r == "output"] or list(info[dc]["dirs"])
-            dp = outs[0]
-        dst = f"{work}/damaged/{dc}.lef"
-        how = damage_lef(info[dc]["lef"], dst, OURS + dc, dp, info[dc]["mac"]["w"])
-        lefs[dc] = dst
-        damage_note = f"{OURS}{dc} pin {dp} {how} (LEF {dst})"
-        log("  DAMAGED: " + damage_note)
-
-    gdss = {n: d["gds"] for n, d in info.items()}
-    if a.damage_npc:
-        if a.damage_npc not in info:
-            log(f"FAIL: --damage-npc cell {a.damage_npc} not in the list"); return 1
-        dst = f"{work}/damaged/{a.damage_npc}.gds"
-        damage_note = f"{OURS}{a.damage_npc} " + damage_npc(info[a.damage_npc]["gds"], dst, OURS + a.damage_npc)
-        gdss[a.damage_npc] = dst
-        log("  DAMAGED: " + damage_note)
-
     netlist = f"{work}/{DESIGN}.v"
     if a.abut:
         if len(cells) < 2:
@@ -446,8 +382,8 @@ def main():
     die, core = floorplan(area, n_ports)
     log(f"  netlist {netlist}: {n_inst} instances, {n_ports} ports; die {die}, core {core}")
     extra = f"export POST_TAPCELL_TCL = {abut_hook(work, pairs)}\n" if a.abut else ""
-    cfg = write_config(work, DESIGN, netlist, f"{HERE}/constraint.sdc", [lefs[n] for n, _ in cells],
-                       [gdss[n] for n, _ in cells], [lib], die, core, extra)
+    cfg = write_config(work, DESIGN, netlist, f"{HERE}/constraint.sdc", [info[n]["lef"] for n, _ in cells],
+                       [info[n]["gds"] for n, _ in cells], [lib], die, core, extra)
 
     checks, res, routed = route_and_sign_off(work, DESIGN, cfg, a.nproc, {n: d["cdl"] for n, d in info.items()})
     if routed:
@@ -472,33 +408,8 @@ def main():
 
     log_times_and_checks(t_all, checks)
     ok = passed(checks)
-    summary = {"pass": ok, "checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
-               "times": TIMES, "damage": damage_note}
+    summary = {"pass": ok, "checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks], "times": TIMES}
     json.dump(summary, open(f"{work}/summary.json", "w"), indent=1)
-    if a.damage:
-        # the damage must be caught by sign-off of a real GDS, not by a missing output
-        signoff = {n: o for n, o, _ in checks}
-        caught = found_faults(checks, ("netgen lvs", "magic drc(full)", "klayout drc"))
-        reached = "netgen lvs" in signoff
-        if reached and caught:
-            log(f"RESULT: PASS (damaged copy rejected: {', '.join(caught)} failed as required)")
-            return 0
-        log("RESULT: FAIL (damaged copy was NOT rejected by DRC/LVS sign-off)" if reached else
-            "RESULT: FAIL (damaged run did not reach sign-off; cannot show the check catches it)")
-        return 1
-    if a.damage_npc:
-        # moved NPC necks where the cell meets its neighbours: only the kit deck checks drawn NPC
-        signoff = {n: o for n, o, _ in checks}
-        reached = "klayout drc" in signoff
-        npc1 = next((int(m.group(1)) for n, _, d in checks if n == "klayout drc"
-                     for m in [re.search(r"\bnpc\.1:(\d+)", d)] if m), 0)
-        moved = [o for n, o, _ in checks if n.startswith("abutted rows, moved")]
-        if reached and npc1 > 0 and moved and all(o is True for o in moved):
-            log(f"RESULT: PASS (damaged copy rejected: klayout drc reports npc.1 x{npc1} as required)")
-            return 0
-        log("RESULT: FAIL (the kit deck did not report npc.1 on the moved NPC band, or the row check missed a moved cell)" if reached else
-            "RESULT: FAIL (damaged run did not reach sign-off; cannot show the check catches it)")
-        return 1
     what = f"{len(groups)} abutted groups in one block" if a.abut else "allcells block"
     bad = [n for n, o, _ in checks if o is not True]
     log(f"RESULT: {'PASS' if ok else 'FAIL'} ({what}, {len(cells)} cells: {' '.join(n for n, _ in cells)})" +

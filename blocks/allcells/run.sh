@@ -5,17 +5,15 @@
 #                                          committed blocks/allcells/timing.rpt
 #   blocks/allcells/run.sh refresh         the same, the report copied over timing.rpt if the run passes
 #                                          (make blocks-refresh)
-#   blocks/allcells/run.sh damaged         our cells, one LEF pin moved off its shape: must be rejected
 #   blocks/allcells/run.sh abutted         each cell twice, abutting each other directly, kit taps only at
 #                                          the ends of each row: the list in groups of 5 overlapping by one
 #                                          cell (a row of all of them outgrows the kit's tap distance, LU.3,
 #                                          15 um), each group its own two fixed rows (the second flipped),
 #                                          the pairs one above the other in one block: one ORFS run and one
 #                                          sign-off for every group; the row checks name the group
-#   blocks/allcells/run.sh abutted-damaged a run of its own: the first group (the first 5 cells) with
-#                                          mux2i_1's NPC band 0.2 um up (where it was before the abutment
-#                                          rule): the kit deck must report npc.1
-# Extra arguments go to flow.py (e.g. --damage tg_1:Y, --nproc 4). Last line: RESULT: PASS|FAIL; exit 0 on PASS.
+# Each mode judges the cells as they are. The planted faults that show its checks bite run on copies
+# (tests/faults/run.py, tests/faults/faults.toml).
+# Extra arguments go to flow.py (e.g. --nproc 4). Last line: RESULT: PASS|FAIL; exit 0 on PASS.
 set -euo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
 repo="$(cd "$here/../.." && pwd)"
@@ -26,17 +24,7 @@ case "$mode" in
   real|refresh)
     exec "$py" "$here/flow.py" --cells "$here/cells.txt" --root "$repo" --tag real \
       --timing-report "$here/timing.rpt" $([ "$mode" = refresh ] && echo --refresh) "$@" ;;
-  damaged)
-    first="$(grep -v '^\s*#' "$here/cells.txt" | awk 'NF{print $1; exit}')"
-    exec "$py" "$here/flow.py" --cells "$here/cells.txt" --root "$repo" --tag real-damaged \
-      --damage "$first" "$@" ;;
   abutted)
     exec "$py" "$here/flow.py" --cells "$here/cells.txt" --root "$repo" --tag abutted --abut "$@" ;;
-  abutted-damaged)
-    mkdir -p "$repo/build/blocks/allcells"
-    grep -v '^\s*#' "$here/cells.txt" | awk 'NF{print $1}' | head -5 > "$repo/build/blocks/allcells/abut_damaged.txt"
-    grep -qx mux2i_1 "$repo/build/blocks/allcells/abut_damaged.txt" || { echo "mux2i_1 is not among the first 5 cells of cells.txt" >&2; exit 2; }
-    exec "$py" "$here/flow.py" --cells "$repo/build/blocks/allcells/abut_damaged.txt" --root "$repo" --tag abutted-damaged --abut \
-      --damage-npc mux2i_1 "$@" ;;
-  *) echo "usage: $0 [real|refresh|damaged|abutted|abutted-damaged] [flow.py args]" >&2; exit 2 ;;
+  *) echo "usage: $0 [real|refresh|abutted] [flow.py args]" >&2; exit 2 ;;
 esac
