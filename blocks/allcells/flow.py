@@ -14,15 +14,17 @@ is its own pair of rows, the pairs at different heights of one die with free row
 one ORFS run and one sign-off cover every group. The run checks in 6_final.def, group by group, that
 the rows are still abutting, nothing between them (check names `abutted rows, group <k>`, the
 details naming the instances); DRC markers are reported with the group whose rows they hit, by
-rule where the kit deck names it.
+rule where the kit deck names it. With --judge-def FILE (and --abut, the same --cells) the flow
+runs no ORFS and no sign-off: only those row checks, on the given DEF (a finished --abut run's
+6_final.def), written to summary.json like a full run's.
 
 OpenSTA's report is written to the work folder (timing.rpt); with --timing-report it is compared with
 that committed copy (blocks/common/compare_reports.py states the tolerances), or with --refresh
 replaces it.
 
 The flow judges what it is given: the planted faults that show its checks bite (a LEF pin moved,
-an NPC band moved) are test material: tests/faults/run.py applies them to copies of its inputs
-(tests/faults/faults.toml lists them).
+an NPC band moved, an abutted cell moved a site) are test material: tests/faults/run.py applies
+them to copies of its inputs or of a finished run's DEF (tests/faults/faults.toml lists them).
 
 Exit status: 0 on PASS, 1 on FAIL, 3 when a tool had to be stopped (no verdict). summary.json in
 the work folder holds {"pass", "checks": [{"check", "ok", "detail"}], "times"}.
@@ -338,11 +340,18 @@ def main():
                     help="each cell twice, abutting each other directly, a pair of fixed rows per group (see above)")
     ap.add_argument("--abut-group", type=int, default=ABUT_GROUP,
                     help="cells per group with --abut (each shares its first cell with the group before)")
+    ap.add_argument("--judge-def", default=None, metavar="FILE",
+                    help="with --abut: no ORFS run, no sign-off; the row checks alone on this routed DEF "
+                         "(an --abut run's 6_final.def of the same --cells and --abut-group)")
     a = ap.parse_args()
     if a.refresh and not a.timing_report:
         ap.error("--refresh replaces the --timing-report file: name it")
     if a.abut_group < 2:
         ap.error("--abut-group: at least 2 cells, so that groups overlap and a cell abuts a neighbour")
+    if a.judge_def and not a.abut:
+        ap.error("--judge-def runs the row checks of --abut: give --abut")
+    if a.judge_def and a.timing_report:
+        ap.error("--judge-def runs no OpenSTA: no --timing-report")
 
     t_all = time.time()
     root = os.path.abspath(a.root)
@@ -373,10 +382,27 @@ def main():
         groups = abut_groups(cells, a.abut_group)
         chains = [g + g[::-1] for g in groups]
         pairs = abut_rows(groups)
+        widths = {OURS + n: d["mac"]["w"] for n, d in info.items()}
         for k, (g, (r0, r1)) in enumerate(zip(groups, pairs)):
             log(f"  {group_label(k, g)}: rows {' '.join(r0)} / {' '.join(r1)} (flipped)")
     else:
         chains = [cells]
+
+    if a.judge_def:
+        given = os.path.abspath(a.judge_def)
+        if os.path.isfile(given):
+            checks = abut_checks(open(given).read(), groups, pairs, widths)[0]
+        else:
+            checks = [(f"abutted rows, group {k}", None, f"no DEF {given}") for k in range(len(groups))]
+        log_times_and_checks(t_all, checks)
+        ok = passed(checks)
+        json.dump({"pass": ok, "def": given, "checks": [{"check": n, "ok": o, "detail": d} for n, o, d in checks],
+                   "times": TIMES}, open(f"{work}/summary.json", "w"), indent=1)
+        bad = [n for n, o, _ in checks if o is not True]
+        log(f"RESULT: {'PASS' if ok else 'FAIL'} (row checks of {given}, {len(groups)} abutted groups)" +
+            ("" if ok else f"; failed: {', '.join(bad)}"))
+        return 0 if ok else 1
+
     n_inst, n_ports = make_netlist(chains, info, netlist, not a.no_kit_buffer)
     area = sum(info[n]["mac"]["w"] * ROW_H for c in chains for n, _ in c) + 3.0 * len(chains)
     die, core = floorplan(area, n_ports)
@@ -394,7 +420,6 @@ def main():
         checks.append(("all cells placed", not missing, "missing " + ", ".join(missing) if missing else
                        f"{len(used)} of our cells in 6_final.v"))
         if a.abut:
-            widths = {OURS + n: d["mac"]["w"] for n, d in info.items()}
             row_checks, boxes = abut_checks(open(f"{res}/6_final.def").read(), groups, pairs, widths)
             checks += row_checks
             # a failing DRC check names the groups whose rows its markers hit

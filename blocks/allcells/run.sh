@@ -12,7 +12,8 @@
 #                                          the pairs one above the other in one block: one ORFS run and one
 #                                          sign-off for every group; the row checks name the group
 # Each mode judges the cells as they are. The planted faults that show its checks bite run on copies
-# (tests/faults/run.py, tests/faults/faults.toml).
+# (tests/faults/run.py, tests/faults/faults.toml); the moved-cell fault's run reads the abutted
+# mode's work folder (build/blocks/allcells/abutted) and judges its DEF with flow.py --judge-def.
 # Extra arguments go to flow.py (e.g. --nproc 4). Last line: RESULT: PASS|FAIL; exit 0 on PASS.
 set -euo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
