@@ -292,10 +292,10 @@ pair of rows per group, the pairs one above the other about the core's middle wi
 removed. Each group's cells form a chain of their own ending in a kit buffer. One ORFS run and
 one sign-off (Magic, the kit deck, LVS, OpenSTA) cover every group. No fill or other cell sits
 between the abutting cells: the run checks that in `6_final.def` for each group (each x + width =
-the next x, one y per row, N then FS, one row apart, no rows shared with another group), and the
-same check on a copy of the DEF with the group's second cell a site to the right must see the
-gap. A failing DRC check counts its markers by the group whose rows they hit. Run pinned to two
-cores (`taskset -c 2,3`):
+the next x, one y per row, N then FS, one row apart, no rows shared with another group). A
+failing DRC check counts its markers by the group whose rows they hit, by rule where the kit
+deck names it. `flow.py --abut --judge-def FILE` runs those row checks alone on a given DEF.
+Run pinned to two cores (`taskset -c 2,3`), before the moved-cell check left the flow (below):
 
 ```
   group 0 (tg_1 mux2i_1 xnx2_1 cplsum_1 xnx8_1): rows u0_tg_1 ... u4_xnx8_1 / u5_xnx8_1 ... u9_tg_1 (flipped)
@@ -319,13 +319,30 @@ Until then each group was an ORFS run and a sign-off of its own: 184.5 s wall fo
 (PASS), against 100.7 s for the one block (PASS; ORFS 80.6 s, of it routing 36 s), both pinned
 to two cores (load average about 4 from other work on the machine).
 
-Its damaged copy, `run.sh abutted-damaged` (`--damage-npc mux2i_1`), is a run of its own with
-the first group only (the first 5 cells); it moves mux2i_1's NPC band 0.2 um up (1.175-1.545 um,
-where it sat before the template rule) in the GDS the flow merges; it must end with the kit deck
+Until issue 38 the flow also ran the row check on a copy of the DEF with each group's second cell
+a site to the right (the `moved` lines above), and a damaged copy, `run.sh abutted-damaged`
+(`--damage-npc mux2i_1`), was a run of its own with the first group only (the first 5 cells); it
+moved mux2i_1's NPC band 0.2 um up (1.175-1.545 um,
+where it sat before the template rule) in the GDS the flow merges; it had to end with the kit deck
 reporting npc.1 (it did: `klayout drc 4 errors; npc.1:4 | by group: group 0 (tg_1 mux2i_1 xnx2_1
 cplsum_1 xnx8_1): 4`, Magic 0, LVS unique), and the row check run on a copy of the DEF with one
-cell a site to the right must see the gap (`u0_tg_1 | u1_mux2i_1: gap 0.460 um`). 67.7 s before
+cell a site to the right had to see the gap (`u0_tg_1 | u1_mux2i_1: gap 0.460 um`). 67.7 s before
 the groups shared a block and 70.5 s after, pinned to two cores. Both
-are stages of `make test` (scripts/test.sh); in a full `make test` pinned to two cores (529 s,
+were stages of `make test` (scripts/test.sh); in a full `make test` pinned to two cores (529 s,
 load average 10-14) they took 35 s and 39 s, like the plain block (35 s) and its damaged copy
 (34 s).
+
+Now the flow plants nothing; the faults are copies made by `tests/faults/run.py`
+(tests/faults/faults.toml): `allcells-npc` runs the ordinary `--abut` flow on the first 5 cells
+(tests/faults/allcells_first5.txt) with mux2i_1's band moved in the copy's GDS
+(tests/faults/allcells_mux2i_1_npc.py), and `allcells-abutted-def` moves u12_fa28_1 a site right
+in a copy of the `run.sh abutted` run's 6_final.def (tests/faults/allcells_abutted_move_u12_fa28_1.py)
+and judges it with `--judge-def`. At bcab186 on 2026-12-18, pinned to two cores
+(`taskset -c 2,3 .venv/bin/python tests/faults/run.py allcells-lef allcells-npc
+allcells-abutted-def --nproc 2`, after `run.sh real` and `run.sh abutted`, both PASS, 53 s and 67 s
+wall): RESULT: PASS in 125 s wall; `allcells-npc` 69 s, `klayout drc 4 errors; npc.1:4 | by group:
+group 0 (tg_1 mux2i_1 xnx2_1 cplsum_1 xnx8_1): npc.1:4`; `allcells-abutted-def` under 1 s,
+`abutted rows, group 1` failed: `u11_ha_1 | u12_fa28_1: gap 0.460 um; u12_fa28_1 | u13_fa28_2:
+gap -0.460 um`; `allcells-lef` 55 s, netgen lvs failed naming `gatelabs__tg_1_0/Y`. With each
+fault file's change taken out (the scripts' shift set to 0, the diff's hunk a trailing space; not
+committed) the same command gave RESULT: FAIL, each fault `NOT caught`.
