@@ -54,7 +54,8 @@ blocks() {
   # plants its faults in the copy and runs the ordinary flow on it; each fault's check must fail.
   add "planted faults: allcells block with tg_1's Y LEF pin moved (netgen lvs must fail)" \
     "$py" tests/faults/run.py allcells-lef
-  add "allcells block abutting, one NPC band moved (must be rejected)" bash blocks/allcells/run.sh abutted-damaged
+  add "planted faults: allcells abutted rows with mux2i_1's NPC band moved (klayout drc must report npc.1)" \
+    "$py" tests/faults/run.py allcells-npc
   local i pids=() begun=() running=0 next=0 done_count=0
   report() {
     local k=$1 rc=$2
@@ -87,3 +88,8 @@ blocks() {
   fi
 }
 stage "block flows (OpenROAD, sign-off, STA, ngspice)" blocks
+# Planted faults in copies of the finished block runs' own outputs (a routed DEF, GDS or
+# netlist): each is judged by the flow's check of that output, with no second ORFS run.
+py=.venv/bin/python
+[ -x "$py" ] || py=python3
+stage "planted faults in the block runs' outputs" "$py" tests/faults/run.py allcells-abutted-def
