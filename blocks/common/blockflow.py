@@ -494,24 +494,36 @@ lvs "$c1 {design}" "$c2 {design}" {NETGEN_SETUP} {so}/lvs.txt -json
         summary += " | " + "; ".join(dict.fromkeys(bad))
     # where: the layout's side of netgen's NET and DEVICE mismatch listings (`Net: <name> |...`)
     unmatched = [m.group(1) for m in re.finditer(r"^(?:Net|Instance):\s+(\S+)", txt, re.M)]
-    if not ok and unmatched:
-        shown = list(dict.fromkeys(unmatched))
-        summary += " | unmatched: " + ", ".join(shown[:8]) + (f" and {len(shown) - 8} more" if len(shown) > 8 else "")
+    # and the reference's nets and instances the layout has none for (`(no matching net) |Net: <name>`)
+    only_ref = [m.group(1) for m in re.finditer(
+        r"^\(no matching (?:net|instance)\)\s*\|\s*(?:Net|Instance):\s+(\S+)", txt, re.M)]
+    for title, names in (("unmatched", unmatched), ("no layout match for", only_ref)):
+        if not ok and names:
+            shown = list(dict.fromkeys(names))
+            summary += f" | {title}: " + ", ".join(shown[:8]) + (f" and {len(shown) - 8} more" if len(shown) > 8 else "")
     return ok, summary
 
 
 def route_and_sign_off(work, design, cfg, nproc, cdls, pex=False):
-    """ORFS, then sign-off of 6_final.gds: router DRC, Magic drc(full), the kit KLayout deck,
-    netgen LVS (our cells' CDLs in cdls). Returns (checks, results folder, GDS written); each check
-    is (name, ok, detail)."""
+    """ORFS, then router DRC and sign_off of its results. Returns (checks, results folder, GDS
+    written); each check is (name, ok, detail)."""
     ok, why = orfs(work, design, cfg, nproc)
     res = orfs_results(work, design)
-    gds = f"{res}/6_final.gds"
     errs = orfs_errors(work)
-    if not os.path.isfile(gds):
+    if not os.path.isfile(f"{res}/6_final.gds"):
         return [("orfs", False, (why + "; " if why else "no 6_final.gds; ") + "; ".join(errs[:3]))], res, False
     checks = [("orfs", not errs, f"6_final.gds written; {len(errs)} ERROR lines" + (": " + errs[0] if errs else "")),
               orfs_route_drc(work, design)]
+    return checks + sign_off(work, design, res, nproc, cdls, pex), res, True
+
+
+def sign_off(work, design, res, nproc, cdls, pex=False):
+    """Sign-off of a routed block, the ORFS results folder res (its 6_final.gds and 6_final.odb):
+    Magic drc(full), the kit KLayout deck, netgen LVS (our cells' CDLs in cdls) against the
+    powered netlist OpenROAD writes from 6_final.odb (work/signoff/top_pwr.v). Returns the three
+    checks."""
+    gds = f"{res}/6_final.gds"
+    checks = []
     count, cats, ext_ok = magic(work, design, gds, pex)
     checks.append(drc_check("magic drc(full)", count, "; ".join(cats[:6])))
     kcount, kcats = klayout_drc(work, design, gds, nproc)
@@ -521,7 +533,7 @@ def route_and_sign_off(work, design, cfg, nproc, cdls, pex=False):
     else:
         lok, lsum = None, "no extraction or no powered netlist (logs/magic.log, logs/write_pwr.log)"
     checks.append(("netgen lvs", lok, lsum))
-    return checks, res, True
+    return checks
 
 
 def sta(work, res, design, libs, title):
