@@ -269,20 +269,34 @@ Sign-off of `6_final.gds` (the CI run, without lsiso_1, see below): router DRC 0
 powered netlist with our cells' CDLs and the kit SPICE; VDDL is a port and a net of its own on
 both sides (3 of 3 VDDL pins on net VDDL).
 
-Damaged copies, all rejected in the same run (`--damage vddl-short`):
+Planted faults (issue 38): the flow plants none and judges what it is given. Its four faults are
+files under `tests/faults/` with entries in `tests/faults/faults.toml` (section blocks/domains);
+`tests/faults/run.py` plants each in a copy and runs the flow on it. Three target a copy of a
+finished `run.sh test` run (`from`: `build/blocks/domains/test`) and are judged together, with no
+ORFS run, by the flow's entries that run one check alone on a given file (`--judge-signoff DIR`:
+Magic, the kit deck and LVS of `DIR/6_final.gds` against the powered netlist from
+`DIR/6_final.odb`, the full run's sign-off code; `--judge-def FILE`: placement and VDDL strap;
+`--judge-pwr FILE`: the VDDL-net check). The LEF pin needs a run of its own (ORFS routes the copy).
+Run `.venv/bin/python tests/faults/run.py domains-lef domains-routed --nproc 2` on 2a78b94,
+2026-12-18, pinned to two cores (`taskset -c 6,7`), after `run.sh test` there: RESULT: PASS in 61 s
+(domains-lef 51 s, domains-routed 9 s), each fault caught by its check:
 
-- the VDDL strap shorted to the VPWR rail under it (a met2 riser and a via1 added to a copy of
-  `6_final.gds`, x 5.45-5.75 um): Magic 0 and the kit deck 0 (a clean short), netgen
-  `Top level cell failed pin matching`, `(no matching net) | Net: VDDL`, the VDDL
-  pins of lsdn_1, lsup_1, lsup_2, lsiso_1 on VDD. The run requires netgen to name VDDL, not just fail;
-- the placement check on a DEF copy with a VDDL cell (lsiso_1 now) one double row up: "VDDL cells on several rows";
-- the VDDL-net check on a powered netlist copy with one VDDL pin on VDD.
+- domains-vddl-short (`domains_vddl_short.py`, KLayout, on `6_final.gds`): the VDDL strap shorted
+  to the VPWR rail under it (a met2 riser and a via1, x 5.45-5.75 um). Magic 0 and the kit deck 0
+  (a clean short); netgen lvs `Top level cell failed pin matching`, no layout match for VDDL
+  (netgen's `(no matching net) | Net: VDDL`), which the fault's entry requires;
+- domains-placement-lsiso-up (`domains_lsiso_up_def.py`, on `6_final.def`): u_lsiso one double row
+  up; placement "VDDL cells on several rows: ... u_lsiso y 38.08";
+- domains-vddl-net-lsdn-on-vdd (`domains_vddl_pin_on_vdd.diff`, on `signoff/top_pwr.v`): u_lsdn's
+  VDDL pin on VDD; vddl net "3 of 4 VDDL pins on net VDDL ...; u_lsdn on VDD";
+- domains-lef-pin-lsup_1-X (`domains_lsup_1_X_lef.diff`, on `build/cells/lsup_1/lsup_1.lef`, the
+  ordinary flow on the copy): lsup_1's X pin moved off its shapes in the LEF ORFS reads (to li1
+  7.81-7.98 x 2.02-2.36 um). The router lands on the false pin (router DRC 0); Magic drc(full) 1
+  (li.6, the landing's li1 pad alone), the kit deck 1 (li.6), netgen lvs `Netlists do not match`,
+  `gatelabs__lsup_1_0/X` unmatched.
 
-`blocks/domains/run.sh damaged-lef` (`make -C blocks domains-damaged`, not in `make test`: a second
-ORFS run, 75 s on two cores): lsup_1's X pin moved off its shapes in the LEF ORFS reads (to li1
-7.81-7.98 x 2.02-2.36 um). The router lands on the false pin (router DRC 0); sign-off rejects the
-GDS: Magic drc(full) 1 (li.6, the landing's li1 pad alone), the kit deck 1 (li.6), netgen
-`Netlists do not match`.
+Each fault file made to change nothing, one at a time (not committed, same day), made the harness
+report that fault `NOT caught` (RESULT: FAIL), the other faults of its run still caught.
 
 Time, pinned to two cores (shared machine under load): 163 s without lsiso_1 when first measured
 (`taskset -c 0,1`; 147 s again before the lsiso_1 fix), with lsiso_1 119 s (`taskset -c 0,1`,
@@ -325,9 +339,10 @@ The fix, in the cell and in the builder:
   on SLEEP (and, in the first routing pass the message reports, A).
 - `blocks/domains/run.sh all` with every M3 cell: PASS (router DRC 0, Magic 0, kit deck 0,
   `Circuits match uniquely`), 161 s pinned to two cores. TritonRoute took SLEEP out along the
-  track at y 4.25 through the (mirrored, FN) edge. The CI stage (`run.sh`, with the VDDL-VPWR
-  short, which netgen now also sees on lsiso_1's VDDL pin) and `run.sh damaged-lef` include
-  lsiso_1 and pass (`--without` stays in flow.py for trials).
+  track at y 4.25 through the (mirrored, FN) edge. The CI stage (`run.sh`, then with the VDDL-VPWR
+  short, which netgen now also sees on lsiso_1's VDDL pin) and `run.sh damaged-lef` (modes run.sh
+  had then; their faults are files under tests/faults/ now) include lsiso_1 and pass (`--without`
+  stays in flow.py for trials).
 
 ## Not done
 
