@@ -48,7 +48,9 @@ blocks() {
   add "4-bit ripple-carry chains of every full-adder cell in one block (OpenROAD, sign-off, STA, post-route ngspice)" \
     bash blocks/chains/run.sh test
   add "allcells block, our cells abutting each other (every group of 5 in one block)" bash blocks/allcells/run.sh abutted
-  add "domains block (M3 cells, VDDL strap) and its VDDL-VPWR short (must be rejected)" bash blocks/domains/run.sh test
+  add "domains block (M3 cells, VDDL strap)" bash blocks/domains/run.sh test
+  add "planted faults: domains block with lsup_1's X LEF pin moved (netgen lvs must fail)" \
+    "$py" tests/faults/run.py domains-lef
   add "allcells block (OpenROAD, DRC, LVS, STA)" bash blocks/allcells/run.sh real
   # The planted block faults (tests/faults/faults.toml): each run copies what its flow reads,
   # plants its faults in the copy and runs the ordinary flow on it; each fault's check must fail.
@@ -92,4 +94,4 @@ stage "block flows (OpenROAD, sign-off, STA, ngspice)" blocks
 # netlist): each is judged by the flow's check of that output, with no second ORFS run.
 py=.venv/bin/python
 [ -x "$py" ] || py=python3
-stage "planted faults in the block runs' outputs" "$py" tests/faults/run.py allcells-abutted-def
+stage "planted faults in the block runs' outputs" "$py" tests/faults/run.py allcells-abutted-def domains-routed
