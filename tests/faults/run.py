@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Planted faults of the block flows, run as tests (tests/faults/faults.toml, issue 38).
 
-A fault is a file in tests/faults/: a unified diff, or a KLayout Python script for a layout. Its
+A fault is a file in tests/faults/: a unified diff, or a Python script (run with the project's
+Python, which has KLayout's module, for a layout; a plain edit of a routed DEF). Its
 first line says it is a deliberate test bug; a line `# Must be caught by: <check>` names the check
 that must catch it, as the list does. The flows themselves plant nothing: they judge what they are
 given.
@@ -10,7 +11,8 @@ One run (a `[[run]]` of faults.toml) holds the faults that share one flow invoca
  1. Its inputs (`inputs`: folders of the repository, e.g. cells, build/cells, build/lib) are
     mirrored into build/faults/<run>/root as a tree of links to the repository's files; `from`
     (optional) names the work folder of a finished flow run whose files the faults may target
-    (`work/...` paths), mirrored the same way.
+    (`work/...` paths), mirrored the same way; that run must have passed (its summary.json says
+    `"pass": true`), or its outputs prove nothing.
  2. Each fault of the run is applied to that copy: a file it changes is first copied (the link
     replaced, so the repository's file is never touched), then a diff is applied with
     `patch --fuzz=0` (it must apply exactly), or a script is run as `python <script> <file>`.
@@ -20,7 +22,7 @@ One run (a `[[run]]` of faults.toml) holds the faults that share one flow invoca
  4. Each fault's check must have failed (`"ok": false` in the summary the run names), its detail
     holding the fault's `place`; a check that did not run, or passed, fails the run.
 
-usage: run.py RUN_ID... [--nproc N]   |   run.py --list
+usage: run.py RUN_ID... [--nproc N] [--faults LIST]   |   run.py --list
 Last line: RESULT: PASS|FAIL; exit 0 on PASS, 1 on FAIL, 2 on a bad list or fault file.
 """
 import argparse
@@ -168,8 +170,15 @@ def run_one(run, faults, nproc, python):
         mirror(os.path.join(REPO, folder), os.path.join(root, folder))
     given = ""
     if "from" in run:
+        finished = os.path.join(REPO, run["from"])
+        try:
+            passed = json.load(open(os.path.join(finished, "summary.json"))).get("pass") is True
+        except (OSError, ValueError, AttributeError) as e:
+            raise ListError(f"run {run['id']}: `from` {finished} has no readable summary.json ({e}): run that flow first")
+        if not passed:
+            raise ListError(f"run {run['id']}: `from` {finished} did not pass: a fault in its outputs proves nothing")
         given = os.path.join(root, "work")
-        mirror(os.path.join(REPO, run["from"]), given)
+        mirror(finished, given)
     mine = [f for f in faults if f["run"] == run["id"]]
     for f in mine:
         log(f"  PLANTED {f['id']} ({f['breaks']}): {apply_fault(f, root, python)}")
@@ -196,12 +205,13 @@ def main():
     ap.add_argument("runs", nargs="*")
     ap.add_argument("--list", action="store_true", help="print the runs and their faults")
     ap.add_argument("--nproc", type=int, default=len(os.sched_getaffinity(0)))
+    ap.add_argument("--faults", default=LIST, help="the list (default tests/faults/faults.toml)")
     a = ap.parse_args()
     python = os.path.join(REPO, ".venv", "bin", "python")
     if not os.access(python, os.X_OK):
         python = sys.executable
     try:
-        runs, faults = read_list()
+        runs, faults = read_list(a.faults)
         for f in faults:
             fault_header(os.path.join(HERE, f["file"]), f["check"])
         if a.list:
@@ -211,17 +221,21 @@ def main():
         unknown = [r for r in a.runs if r not in runs]
         if unknown or not a.runs:
             raise ListError(f"runs {unknown or '(none given)'}; the list has {', '.join(runs)}")
-        ok = True
+        missed = []
         for rid in a.runs:
             log(f"== planted faults, run {rid}")
-            ok &= run_one(runs[rid], faults, a.nproc, python)
+            if not run_one(runs[rid], faults, a.nproc, python):
+                missed.append(rid)
     except ListError as e:
         log(f"error: {e}")
         log("RESULT: FAIL (the list or a fault file is wrong)")
         return 2
-    log(f"RESULT: {'PASS' if ok else 'FAIL'} (runs {' '.join(a.runs)}: every planted fault "
-        f"{'caught by its check' if ok else 'NOT caught, or its run did not reach a verdict'})")
-    return 0 if ok else 1
+    if missed:
+        log(f"RESULT: FAIL (runs {' '.join(missed)} of {' '.join(a.runs)}: a planted fault NOT caught, "
+            "or its flow did not reach a verdict; the lines above name which)")
+        return 1
+    log(f"RESULT: PASS (runs {' '.join(a.runs)}: every planted fault caught by its check)")
+    return 0
 
 
 if __name__ == "__main__":
