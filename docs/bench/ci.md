@@ -51,6 +51,14 @@ foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed wit
   regeneration inside it), `liberty_rc` 121 s of test time (117 s the transition at
   max_capacitance), `charz_shifter_vddl` 15 s, `adders_energy` 28 s; the block flows took 148 s
   less (the same flows; ci10's machine was busier).
+- **ci14**: the same command at a77424d (issue 37, port order), 2026-12-18 09:17-10:01 UTC, the
+  other six cores busy with three helpers' block flows throughout: PASS in 2599 s (set-up 191,
+  build 295, unit 2 (205 tests), integration 1709 (175 tests), cells 6, block flows 396), 4824 s
+  of user CPU (196 %), `git status` clean after it. What issue 37 added, in test time: the 32
+  swapped-port copies 0.9 s, the five-view order check 0.8 s, views_pins 0.1 s, and the kit inv_1
+  extracted twice (unordered, then in the kit's order) 8.1 s in `extracted_inv_matches_the_kit_netlist`:
+  about 10 s of test time; the rest of the integration stage's 183 s over ci13 (f2c559c, 1525 s for 170 tests, in the closing note of issues 25 and 36)
+  was views_libs and grade_cases beside the busy cores (699 and 543 s of test time).
 - **ci4** (b49a5fd, 3636 s) and **ci3** (bb5e385, 2852 s): earlier runs, kept for the trend.
 
 ## Stages
