@@ -95,3 +95,4 @@ stage "block flows (OpenROAD, sign-off, STA, ngspice)" blocks
 py=.venv/bin/python
 [ -x "$py" ] || py=python3
 stage "planted faults in the block runs' outputs" "$py" tests/faults/run.py allcells-abutted-def domains-routed
+stage "the planted-fault harness's own gate" "$py" tests/faults/selftest.py

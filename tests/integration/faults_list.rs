@@ -197,6 +197,17 @@ fn every_block_run_is_run_by_ci_and_every_fault_file_reads() {
             assert!(from.starts_with("build/"), "run {}: `from` {from} is not a run's folder under build/", r.id);
         }
     }
+    // Every fault file of tests/faults is the list's, but the harness's own programs and the
+    // fixture of its self-test (selftest.py names it).
+    let selftest = std::fs::read_to_string(root().join("tests/faults/selftest.py")).unwrap();
+    for entry in std::fs::read_dir(root().join("tests/faults")).unwrap() {
+        let name = entry.unwrap().file_name().to_string_lossy().into_owned();
+        let planted = name.ends_with(".diff") || name.ends_with(".py");
+        let tool = ["run.py", "table.py", "selftest.py"].contains(&name.as_str()) || selftest.contains(&format!("\"{name}\""));
+        if planted && !tool && !list.fault.iter().any(|f| f.file == name) {
+            problems.push(format!("tests/faults/{name} is a fault file no [[fault]] of the list names"));
+        }
+    }
     for f in &list.fault {
         assert!(list.run.iter().any(|r| r.id == f.run), "fault {}: no run {}", f.id, f.run);
         assert!(root().join("tests/faults").join(&f.file).is_file(), "fault {}: no tests/faults/{}", f.id, f.file);
