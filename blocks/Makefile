@@ -3,12 +3,11 @@
 #   make -C blocks allcells-damaged         same with one LEF pin moved off its shape: PASS = rejected
 #   make -C blocks chains-test              4-bit ripple-carry chains (blocks/chains/chains.txt)
 #   make -C blocks chains                   every chain (4 and 8 bits)
-#   make -C blocks chains-damaged           4-bit kit chain routed with S1/S2 swapped: PASS = rejected
 #   make -C blocks domains                  M3 cells, VDDL strap, and the VDDL-VPWR short rejected
 #   make -C blocks domains-damaged          the same with lsup_1's X LEF pin moved: PASS = rejected
 #   make -C blocks refresh                  every chain and the allcells block, their committed
 #                                           reports replaced by this run's (make blocks-refresh)
-.PHONY: allcells allcells-damaged chains chains-test chains-damaged domains domains-damaged refresh clean
+.PHONY: allcells allcells-damaged chains chains-test domains domains-damaged refresh clean
 RUN := $(CURDIR)/allcells/run.sh
 allcells:
 	$(RUN) real
@@ -18,8 +17,6 @@ chains-test:
 	$(CURDIR)/chains/run.sh test
 chains:
 	$(CURDIR)/chains/run.sh all
-chains-damaged:
-	$(CURDIR)/chains/run.sh damaged
 domains:
 	$(CURDIR)/domains/run.sh
 domains-damaged:

@@ -6,32 +6,39 @@ timed and simulated after routing chain by chain.
 A chain is `ripple<n>_<cell>` from one line of chains.txt (`<cell> <bits>...`); the block of every
 n-bit chain is `ripple<n>_chains`. Per block:
   1. structural netlist: per chain, ports <cell>_A0..A<n-1>, <cell>_B.., <cell>_CIN -> <cell>_S0..,
-     <cell>_COUT (bit i's COUT is bit i+1's CIN), each chain with its own ports;
+     <cell>_COUT (bit i's COUT is bit i+1's CIN), each chain with its own ports, written as
+     <work>/<block>/<block>.v (--write-netlist FILE writes it alone and stops). --netlist FILE
+     routes a given netlist instead: it must declare module ripple<n>_chains with the ports the
+     selected chains give it; what its body wires is what is routed, and each chain is still judged
+     against the adder chains.txt names (its Verilog model, step 4, is built from the generated
+     netlist, never from the given one);
   2. ORFS place and route with the kit's tap and fill cells; sign-off of the merged 6_final.gds
-     (Magic drc(full), kit KLayout deck, netgen LVS against the powered netlist) - blocks/common;
+     (Magic drc(full), kit KLayout deck, netgen LVS against the powered netlist) - blocks/common.
+     Each chain's own part of netgen's report is a check of its own, "own part of lvs" (clean when
+     the block matches; else lvs_by_chain: the nets, ports and cells netgen cannot match, each a
+     chain's by its port prefix), in summary.json but not in report.txt's checks line; a chain
+     whose own part fails is not simulated (its layout is not its netlist, so its simulation would
+     prove nothing);
   3. one OpenSTA session per corner from Liberty with OpenRCX's SPEF at tt and ss: per chain,
      CIN -> COUT and worst input -> S<n-1>;
   4. Magic RC extraction of the flat routed block, split into each chain's part (split_netlist);
-     per chain, ngspice at tt 27 C 1.8 V and ss 125 C 1.6 V (model lines from `gatelabs
-     spice-models`): the carry-propagate vector (A xor B all ones, CIN rising then falling) and 50
-     random vector pairs; every output at the end of every vector checked against the Verilog
-     model (iverilog on the chain's structural netlist with the cell's model); CIN -> COUT delay
-     and energy per addition measured.
-  5. per chain, report.txt and timing_<corner>.rpt in build/blocks/chains/ripple<n>_chains/<chain>/,
+     every transistor body of each part on a supply port ("extracted bodies"); per chain, ngspice
+     at tt 27 C 1.8 V and ss 125 C 1.6 V (model lines from `gatelabs spice-models`): the
+     carry-propagate vector (A xor B all ones, CIN rising then falling) and 50 random vector pairs;
+     every output at the end of every vector checked against the Verilog model (iverilog on the
+     chain's generated structural netlist with the cell's model); CIN -> COUT delay and energy per
+     addition measured. The other chains' simulations run however the block's sign-off went.
+  5. per chain, report.txt and timing_<corner>.rpt in <work>/ripple<n>_chains/<chain>/,
      compared with the committed copies in blocks/chains/<chain>/ (blocks/common/compare_reports.py
      states the tolerances); --refresh replaces the committed copies instead (make blocks-refresh).
      The block's sign-off checks are in every chain's list: a fault there fails every chain.
-Exit 0 on PASS, 1 on FAIL, 3 when a tool had to be stopped (no verdict); last line `RESULT: ...`.
-With --damage KIND[:CELL] the roles flip (exit 0 only if every damaged copy is rejected): the
-damaged chains share one block, ripple<n>_damaged, and each is judged by a check of its own, never
-by the block's sign-off (which one damaged chain fails for all):
-  sum-swap   the netlist given to ORFS swaps S1 and S2: the layout signs off against its own
-             netlist (the chain's own part of LVS must be clean), and only the post-route
-             simulation against the model can see it; it still runs when the block fails sign-off;
-  lef        (our cells) the cell's LEF SUM pin moved off its shape, as for allcells: rejected by
-             the chain's own part of the block's LVS (lvs_by_chain: netgen names its nets, ports or
-             cell); the chain stops after sign-off (STA and the simulation of a chain that fails
-             LVS would prove nothing and cost minutes in CI).
+     Each chain's checks go to <work>/ripple<n>_chains/<chain>/summary.json.
+<work> is build/blocks/chains unless --work names another folder.
+--judge-bodies SPICE... runs the body check of step 4 alone on given extracted netlists of the one
+selected chain (each holding subckt <chain>_flat, as the split writes it) and writes the check to
+<work>/summary.json.
+Exit 0 on PASS, 1 on FAIL, 3 when there is no verdict (a tool had to be stopped; with
+--judge-bodies, a netlist the check cannot run on); last line `RESULT: ...`.
 """
 import argparse
 import json
@@ -49,11 +56,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.dont_write_bytecode = True  # no __pycache__ beside the sources: runs write only under build/
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "common"))
 from blockflow import (KIT, KIT_LIB_DIR, OURS, PDK, PLAT, ROW_H, TIMES,  # noqa: E402
-                       committed_copy, cores_available, damage_lef, exit_status, floorplan, found_faults,
-                       lib_cell_pins, log, log_times_and_checks, parse_lef_macro, passed, route_and_sign_off, run,
+                       committed_copy, cores_available, exit_status, floorplan, lib_cell_pins, log, log_times_and_checks, parse_lef_macro, passed, route_and_sign_off, run,
                        write_config)
 
 REPO = os.path.dirname(os.path.dirname(HERE))
+WORK = f"{REPO}/build/blocks/chains"  # the default <work>
 FA_PINS = {"A": "input", "B": "input", "CIN": "input", "SUM": "output", "COUT": "output"}
 KIT_VERILOG = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 RANDOM_PAIRS = 50
@@ -135,7 +142,7 @@ class Cell:
             self.model = [f"{root}/cells/{cell}/{cell}.v"] + (kit_model if buffer else [])
         self.uses_kit_model = self.kit or bool(buffer)
         self.root = root
-        self.damage = None  # a damaged copy: "sum-swap" or "lef" (main, --damage)
+        self.work = chain_work(cell, bits, buffer)  # its own folder (main sets it from --work)
 
     def lib(self, corner):
         return f"{KIT_LIB_DIR}/{corner.kit_lib}" if self.kit else f"{self.root}/build/lib/{corner.our_lib}"
@@ -167,25 +174,23 @@ class Cell:
 # ---------------------------------------------------------------------------------------------
 # netlist, constraints
 # ---------------------------------------------------------------------------------------------
-def chain_netlist(design, master, bits, sum_swap=False, buffer=None, prefix=""):
+def chain_netlist(design, master, bits, buffer=None, prefix=""):
     """Structural ripple-carry adder; buffer (master, k) drives the carry after every k bits (not
-    COUT); with sum_swap the S1/S2 wires are exchanged (damaged copy). Returns (module text, inputs,
-    outputs), the ports without the prefix; the module's ports, wires and instances carry it."""
+    COUT). Returns (module text, inputs, outputs), the ports without the prefix; the module's
+    ports, wires and instances carry it."""
     ins = [f"A{i}" for i in range(bits)] + [f"B{i}" for i in range(bits)] + ["CIN"]
     outs = [f"S{i}" for i in range(bits)] + ["COUT"]
-    body = chain_body(master, bits, sum_swap, buffer, prefix)
+    body = chain_body(master, bits, buffer, prefix)
     v = [f"// generated by blocks/chains/flow.py: {bits}-bit ripple-carry adder of {master}",
          f"module {design} ({', '.join(prefix + p for p in ins + outs)});"] + body + ["endmodule"]
     return "\n".join(v) + "\n", ins, outs
 
 
-def chain_body(master, bits, sum_swap, buffer, prefix):
+def chain_body(master, bits, buffer, prefix):
     """Declarations and instances of one chain, every name prefixed (one chain among others)."""
     ins = [f"{prefix}A{i}" for i in range(bits)] + [f"{prefix}B{i}" for i in range(bits)] + [f"{prefix}CIN"]
     outs = [f"{prefix}S{i}" for i in range(bits)] + [f"{prefix}COUT"]
     sums = outs[:bits]
-    if sum_swap:
-        sums[1], sums[2] = sums[2], sums[1]
     v = ["  input " + ", ".join(ins) + ";", "  output " + ", ".join(outs) + ";"]
     if bits > 1:
         v.append("  wire " + ", ".join(f"{prefix}c{i}" for i in range(1, bits)) + ";")
@@ -202,13 +207,32 @@ def chain_body(master, bits, sum_swap, buffer, prefix):
 
 
 def group_netlist(design, chains):
-    """One module holding every chain side by side, each with its own ports (chain.prefix); a chain
-    damaged by sum-swap has its S1/S2 wires exchanged."""
+    """One module holding every chain side by side, each with its own ports (chain.prefix)."""
     lines = [f"// generated by blocks/chains/flow.py: {len(chains)} ripple-carry adders side by side",
              f"module {design} (" + ", ".join(c.prefix + p for c in chains for p in c.ins + c.outs) + ");"]
     for c in chains:
-        lines += chain_body(c.master, c.bits, c.damage == "sum-swap", c.buffer, c.prefix)
+        lines += chain_body(c.master, c.bits, c.buffer, c.prefix)
     return "\n".join(lines + ["endmodule"]) + "\n"
+
+
+def given_netlist_problem(path, design, chains):
+    """What keeps a given structural netlist (--netlist) from standing for the block of these chains,
+    or None: it must declare module `design` with exactly the ports the chains give it."""
+    try:
+        text = open(path).read()
+    except OSError as e:
+        return f"cannot read the given netlist: {e}"
+    m = re.search(r"^\s*module\s+(\S+)\s*\(([^)]*)\)\s*;", text, re.M)
+    if not m or m.group(1) != design:
+        return f"{path} declares no module {design} (first module: {m.group(1) if m else 'none'})"
+    got = [p.strip() for p in m.group(2).split(",") if p.strip()]
+    want = [c.prefix + p for c in chains for p in c.ins + c.outs]
+    if sorted(got) != sorted(want):
+        extra, missing = sorted(set(got) - set(want)), sorted(set(want) - set(got))
+        return (f"{path}: module {design}'s ports are not the selected chains' ("
+                f"not theirs: {extra[:4]}, missing: {missing[:4]}" +
+                (f", {len(got)} ports for {len(want)}" if not extra and not missing else "") + ")")
+    return None
 
 
 def write_sdc(path, design):
@@ -340,10 +364,13 @@ def loose_bulks(spice, name, signals):
 
 def bodies_check(extracted, name, signals):
     """The check that every transistor body of each extracted netlist is on a supply port; it
-    cannot run on a missing netlist or one without transistors."""
+    cannot run on a missing netlist, one without subckt `name`, or one without transistors."""
     missing = [f for f in extracted if not os.path.isfile(f)]
     if missing:
         return ("extracted bodies", None, "no extracted netlist " + ", ".join(missing))
+    nameless = [f for f in extracted if subckt_ports(f, name) is None]
+    if nameless:
+        return ("extracted bodies", None, f"no subckt {name} in " + ", ".join(nameless))
     found = {f: loose_bulks(f, name, signals) for f in extracted}
     empty = [f for f, (count, _) in found.items() if count == 0]
     if empty:
@@ -542,24 +569,23 @@ def simulate(work, design, spice, corner, ins, outs, vec, bits, period_ns, tag, 
 
 
 # ---------------------------------------------------------------------------------------------
-def chain_work(cell, bits, buffer, damaged=False):
+def chain_work(cell, bits, buffer, work=WORK):
     """A chain's own folder (model, split netlists, simulations, report, summary.json) inside its
-    block's: ripple<bits>_chains, or ripple<bits>_damaged for the damaged copies."""
-    return f"{REPO}/build/blocks/chains/ripple{bits}_{'damaged' if damaged else 'chains'}/{block_name(cell, bits, buffer)}"
+    block's, <work>/ripple<bits>_chains."""
+    return f"{work}/ripple{bits}_chains/{block_name(cell, bits, buffer)}"
 
 
 def work_of(c):
-    return chain_work(c.name, c.bits, c.buffer, bool(c.damage))
+    return c.work
 
 
-def run_group(chains, bits, nproc, refresh):
+def run_group(chains, bits, nproc, refresh, work_root=WORK, given=None):
     """Every chain of one width in one ORFS block, side by side, each with its own ports; one
     sign-off and one OpenSTA session per corner for the block, then per chain its own model,
-    extracted part, simulations, report and verdict. Returns {chain id: ok}. The damaged copies
-    (each chain its own c.damage) share a block of their own, ripple<bits>_damaged."""
-    damaged = any(c.damage for c in chains)
-    design = f"ripple{bits}_{'damaged' if damaged else 'chains'}"
-    work = f"{REPO}/build/blocks/chains/{design}"
+    extracted part, simulations, report and verdict. given: a structural netlist to route instead
+    of the generated one (--netlist; given_netlist_problem has accepted it). Returns {chain id: ok}."""
+    design = f"ripple{bits}_chains"
+    work = f"{work_root}/{design}"
     if os.path.isdir(work):
         shutil.rmtree(work)
     os.makedirs(f"{work}/signoff"); os.makedirs(f"{work}/logs")
@@ -569,23 +595,16 @@ def run_group(chains, bits, nproc, refresh):
         + ", ".join(c.master + (f" + {c.buffer[0]} every {c.buffer[1]} bits" if c.buffer else "") for c in chains)
         + f"), work {os.path.relpath(work, REPO)}")
     netlist = f"{work}/{design}.v"
-    open(netlist, "w").write(group_netlist(design, chains))
+    if given:
+        shutil.copyfile(given, netlist)
+        log(f"  routing the given netlist {given} (copied to {os.path.relpath(netlist, REPO)})")
+    else:
+        open(netlist, "w").write(group_netlist(design, chains))
     write_sdc(f"{work}/{design}.sdc", design)
     ours = [c for c in chains if not c.kit]
     lefs = list(dict.fromkeys(c.lef for c in ours))
     gdss = list(dict.fromkeys(c.gds for c in ours))
     libs = list(dict.fromkeys(c.lib(CORNERS[0]) for c in ours))
-    notes = {}
-    for c in chains:
-        if c.damage == "lef":
-            mac = parse_lef_macro(open(c.lef).read(), c.master)
-            dst = f"{work}/damaged/{c.name}.lef"
-            notes[c.id] = f"{c.master} pin SUM " + damage_lef(c.lef, dst, c.master, "SUM", mac["w"])
-            lefs = [dst if f == c.lef else f for f in lefs]
-        elif c.damage == "sum-swap":
-            notes[c.id] = "netlist routed with S1 and S2 swapped; the model is the intended adder"
-        if c.damage:
-            log(f"  DAMAGED {c.id}: {notes[c.id]}")
     kit_lef = open(f"{PLAT}/lef/sky130_fd_sc_hd_merged.lef").read()
     reports, cell_area = {}, 0.0
     for c in chains:
@@ -598,22 +617,22 @@ def run_group(chains, bits, nproc, refresh):
             (f" + {n_buf} x {c.buffer[0]}" if n_buf else "") + f", cell area {area:.1f} um^2, ports {c.prefix}*")
         reports[c.id] = {"block": c.id, "routed_in": design, "cell": c.master, "bits": bits, "cell_area_um2": area,
                          "buffers": n_buf and f"{n_buf} x {c.buffer[0]} on the carry, every {c.buffer[1]} bits",
-                         "damage": notes.get(c.id)}
+                         "netlist": given or "generated"}
     die, core = floorplan(cell_area, sum(len(c.ins) + len(c.outs) for c in chains))
     log(f"  cell area {cell_area:.1f} um^2; die {die}")
     cfg = write_config(work, design, netlist, f"{work}/{design}.sdc", lefs, gdss, libs, die, core)
     signoff, res, routed = route_and_sign_off(work, design, cfg, nproc, {c.name: c.cdl for c in ours}, pex=True)
     checks = {c.id: list(signoff) for c in chains}
-    if damaged and routed:
-        # the block's sign-off fails for every chain when one is damaged: each damaged chain's own
-        # verdict is the part of netgen's report that names its nets, pins or cells
-        lvs = lvs_by_chain(f"{work}/signoff/lvs.txt", design, chains,
-                           {n: o for n, o, _ in signoff}.get("netgen lvs") is True)
-        for c in chains:
-            checks[c.id].append(("own part of lvs", *lvs[c.id]))
-    # a chain with a damaged LEF stops after sign-off: STA and the simulation of a layout that
-    # fails LVS would prove nothing (the others' still run, however the block's sign-off went)
-    simulated = [c for c in chains if c.damage != "lef"]
+    # the block's sign-off fails every chain; which chain an LVS fault is, netgen's report says:
+    # each chain's own part of it is a check of its own (clean when the block matches)
+    own_lvs = {}
+    if routed:
+        block_ok = {n: o for n, o, _ in signoff}.get("netgen lvs") is True
+        parts = lvs_by_chain(f"{work}/signoff/lvs.txt", design, chains, block_ok)
+        own_lvs = {cid: ("own part of lvs", *part) for cid, part in parts.items()}
+    # a chain whose own part of LVS fails is not simulated: its layout is not its netlist, so the
+    # simulation would prove nothing (the others' still run, however the block's sign-off went)
+    simulated = [c for c in chains if c.id not in own_lvs or own_lvs[c.id][1] is not False]
     sims = {}
     if routed and simulated:
         # OpenSTA links the whole block, so it reads every chain's Liberty
@@ -633,11 +652,18 @@ def run_group(chains, bits, nproc, refresh):
     for c in chains:
         if routed and c in simulated:
             judge_simulations(c, sims, reports[c.id], checks[c.id])
-        if routed and not damaged:
+        elif routed:
+            checks[c.id] += [(f"ngspice {k.name}", None, "not simulated: this chain's own part of LVS fails")
+                             for k in CORNERS]
+        if routed:
             fresh = write_report(work_of(c), c.id, reports[c.id], checks[c.id])
+            # in summary.json, not in report.txt's checks line: the committed copies' line has no
+            # place for it, and the block's netgen lvs verdict it reads is there
+            checks[c.id].append(own_lvs[c.id])
             checks[c.id].append(committed_copy([(f"{HERE}/{c.id}/{os.path.basename(f)}", f) for f in fresh],
                                                checks[c.id], refresh))
-        verdicts[c.id] = chain_verdict(c, checks[c.id])
+        ok = passed(checks[c.id])
+        verdicts[c.id] = (ok, f"RESULT: {'PASS' if ok else 'FAIL'} ({c.id})")
     total = log_times_and_checks(t_all, [])
     for c in chains:
         log(f"{c.id}:")
@@ -683,20 +709,7 @@ def prepare_chain(c, stas, split_problem, report, checks):
         return []
     checks.append(bodies_check((spice, c_only), f"{c.id}_flat", c.ins + c.outs))
     bodies_ok = checks[-1][1] is True
-    if c.damage and bodies_ok:
-        # the body check must see a copy with one body cut loose
-        bad_copy = f"{cw}/damaged/{c.id}_flat.loose_body.spice"
-        os.makedirs(os.path.dirname(bad_copy), exist_ok=True)
-        text = open(spice).read()
-        first = re.search(r"^(X\S*(?:\s+\S+){3}\s+)(\S+)(\s+sky130_fd_pr__nfet)", text, re.M)
-        open(bad_copy, "w").write(text[:first.start(2)] + "cut_loose" + text[first.end(2):])
-        seen = loose_bulks(bad_copy, f"{c.id}_flat", c.ins + c.outs)[1]
-        checks.append(("body check on a damaged copy", bool(seen), f"flagged {seen[:1]}" if seen else
-                       "a body cut loose went unseen"))
     runnable = [corner for corner in CORNERS if corner.name in periods and bodies_ok]
-    if c.damage:
-        # a damaged copy only has to be rejected: the first corner's simulation does that
-        runnable = runnable[:1]
     # Delays come from the carry-propagate vector alone at a 50 ps step (0.6 % from a 20 ps step on
     # ripple4_fa_1 at tt), on the RC and on the C-only extraction (splits STA-vs-sim into wire R and
     # the rest); the whole vector set (output check, energy) at a step of period/50: on ripple4_fa_1
@@ -726,8 +739,7 @@ def judge_simulations(c, sims, report, checks):
     """The chain's ngspice checks: every output of every vector against the model, and the figures
     its report states."""
     expect, vec, periods = report.pop("expect"), vectors(c.bits), report.pop("periods")
-    runnable = [k for k in CORNERS if (c.id, k.name) in sims]
-    for corner in (runnable if c.damage else CORNERS):
+    for corner in CORNERS:
         if (c.id, corner.name) not in sims:
             checks.append((f"ngspice {corner.name}", None, "no RC netlist or no STA delay for the period"))
             continue
@@ -751,9 +763,11 @@ def judge_simulations(c, sims, report, checks):
         unmeasured = [f"{what} {e}" for what, r in (("CIN->COUT", sim_p), ("C-only CIN->COUT", sim_c))
                       for e, v in r["delay_ps"].items() if v is None] + \
             (["energy per addition"] if sim["energy_fj"] is None else [])
+        # the outputs that went wrong, in port order: where the fault is
+        wrong = [p for p in outs if any(b[1].split()[0] == p for b in bad)]
         checks.append((f"ngspice {corner.name}", False if bad else None if unmeasured else True,
                        f"{len(vec)} vectors x {len(outs)} outputs (+ carry-propagate twice), "
-                       f"{len(bad)} differ from the model" +
+                       f"{len(bad)} differ from the model" + (f", on {', '.join(wrong)}" if bad else "") +
                        ("; first: vector %d %s got %s want %s" % bad[0] if bad else "") +
                        (f"; not measured (logs/ngspice_{corner.name}*.log): {', '.join(unmeasured)}"
                         if unmeasured else "")))
@@ -825,28 +839,6 @@ def lvs_by_chain(path, design, chains, block_ok):
     return out
 
 
-def chain_verdict(c, checks):
-    """(ok, RESULT line) of one chain: every check passed; for a damaged copy, rejected by the check
-    that is its own, whatever the block's sign-off says (another chain may fail it): sum-swap by
-    its simulation (with the body check flagging a body cut loose, and its own part of LVS clean:
-    the swap is a matter for simulation alone), lef by its own part of LVS."""
-    if not c.damage:
-        ok = passed(checks)
-        return ok, f"RESULT: {'PASS' if ok else 'FAIL'} ({c.id})"
-    tag = f"{c.id}-damaged-{c.damage}"
-    verdict = {n: o for n, o, _ in checks}
-    if c.damage == "sum-swap":
-        caught = found_faults(checks, ("ngspice tt", "ngspice ss"))
-        unmet = [n for n in ("body check on a damaged copy", "own part of lvs") if verdict.get(n) is not True]
-    else:
-        caught, unmet = found_faults(checks, ("own part of lvs",)), []
-    rejected = bool(caught) and not unmet
-    return rejected, f"RESULT: {'PASS' if rejected else 'FAIL'} ({tag}: damaged copy " + \
-        (f"rejected by {', '.join(caught)})" if rejected else
-         f"NOT rejected by its own check ({'simulation' if c.damage == 'sum-swap' else 'its part of LVS'})" +
-         (f"; not shown: {', '.join(unmet)}" if unmet else "") + ")")
-
-
 def write_report(work, design, r, checks):
     """The short numbers a reader needs, report.txt, and OpenSTA's paths per corner, timing_<corner>.rpt,
     written into the work folder (blocks/chains/<block>/ holds the committed copies). Returns their paths."""
@@ -877,75 +869,101 @@ def write_report(work, design, r, checks):
     return written
 
 
+def judge_bodies(c, extracted, work):
+    """The body check of a run (bodies_check) alone, on given extracted netlists of chain c (subckt
+    <chain>_flat, c's own port names): its verdict written to <work>/summary.json; 0 PASS, 1 FAIL,
+    3 when it could not run."""
+    check = bodies_check(extracted, f"{c.id}_flat", c.ins + c.outs)
+    os.makedirs(work, exist_ok=True)
+    json.dump({"block": c.id, "judged": list(extracted),
+               "checks": [{"check": check[0], "ok": check[1], "detail": check[2]}]},
+              open(f"{work}/summary.json", "w"), indent=1)
+    log(f"  {'ok  ' if check[1] else 'FAIL' if check[1] is False else 'MISS'} {check[0]:18s} {check[2]}")
+    if check[1] is None:
+        log(f"RESULT: ERROR (no verdict: {check[2]})")
+        return 3
+    log(f"RESULT: {'PASS' if check[1] else 'FAIL'} ({c.id}: {check[0]} of {len(extracted)} given netlists)")
+    return 0 if check[1] else 1
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--list", default=f"{HERE}/chains.txt", help="`<cell> <bits>...` lines")
     ap.add_argument("--bits", type=int, action="append", help="only these widths (repeatable)")
     ap.add_argument("--cell", action="append", help="only these cells (repeatable)")
     ap.add_argument("--root", default=REPO, help="tree holding build/cells/, build/lib/ and cells/")
-    ap.add_argument("--damage", action="append", metavar="KIND[:CELL]",
-                    help="run damaged copies, KIND sum-swap or lef, of CELL's chains or (no CELL) of every "
-                         "selected chain, all in one block; every selected chain needs one (repeatable); "
-                         "PASS = each rejected by its own check")
+    ap.add_argument("--work", default=WORK, help="folder of the blocks' work folders, ripple<n>_chains/ (default "
+                                                 "build/blocks/chains)")
     ap.add_argument("--nproc", type=int, default=cores_available(),
                     help="threads for ORFS (NUM_CORES) and KLayout, and ngspice runs side by side "
                          "(default: the cores this process may use)")
     ap.add_argument("--refresh", action="store_true",
                     help="replace each chain's committed report (blocks/chains/<chain>/) by this run's, "
                          "if every other check passes, instead of comparing them")
+    ap.add_argument("--write-netlist", metavar="FILE",
+                    help="write the structural netlist of the selected chains' block (one width) to FILE and stop")
+    ap.add_argument("--netlist", metavar="FILE",
+                    help="route this structural netlist of the selected chains' block (one width) instead of "
+                         "the generated one; it must declare module ripple<n>_chains with their ports")
+    ap.add_argument("--judge-bodies", nargs="+", metavar="SPICE",
+                    help="run the body check alone on these extracted netlists of the one selected chain "
+                         "(subckt <chain>_flat) and write <work>/summary.json")
     a = ap.parse_args()
-    if a.refresh and a.damage:
-        ap.error("--refresh is for the blocks themselves, not their damaged copies")
+    if a.refresh and (a.netlist or a.judge_bodies or a.write_netlist):
+        ap.error("--refresh replaces the committed reports from a run of the generated netlists only")
+    if sum(bool(x) for x in (a.netlist, a.judge_bodies, a.write_netlist)) > 1:
+        ap.error("--netlist, --write-netlist and --judge-bodies are separate entries: give one")
     todo = [(c, b, buf) for c, b, buf in read_chain_list(a.list)
             if (not a.bits or b in a.bits) and (not a.cell or c in a.cell or short(c) in a.cell)]
     if not todo:
         log("RESULT: FAIL (no block selected)")
         return 1
-    damages = {}  # cell (or None: every cell) -> kind
-    for d in a.damage or []:
-        kind, _, cell = d.partition(":")
-        if kind not in ("sum-swap", "lef") or (cell or None) in damages:
-            ap.error(f"--damage {d}: want KIND[:CELL], KIND sum-swap or lef, one per cell")
-        damages[cell or None] = kind
-    # each damage must meet a chain, or it would go unseen
-    unmet = [f"{k}:{c}" for c, k in damages.items() if c and not any(c in (n, short(n)) for n, _, _ in todo)]
-    if unmet:
-        log(f"RESULT: FAIL (damage {', '.join(unmet)} names no selected chain)")
-        return 1
+    widths = list(dict.fromkeys(b for _, b, _ in todo))
+    if (a.netlist or a.write_netlist) and len(widths) > 1:
+        ap.error(f"--netlist and --write-netlist are for one block: select one width (--bits), not {widths}")
+    work_root = os.path.abspath(a.work)
+    if a.judge_bodies:
+        if len(todo) != 1:
+            ap.error(f"--judge-bodies judges one chain: select it (--bits, --cell), not {len(todo)}")
+        name, bits, buffer = todo[0]
+        return judge_bodies(Cell(os.path.abspath(a.root), name, bits, buffer),
+                            [os.path.abspath(f) for f in a.judge_bodies], work_root)
+    given = os.path.abspath(a.netlist) if a.netlist else None
     results = []
-    for bits in dict.fromkeys(b for _, b, _ in todo):
+    for bits in widths:
         chains = []
         for name, _, buffer in [t for t in todo if t[1] == bits]:
             cell = Cell(os.path.abspath(a.root), name, bits, buffer)
+            cell.work = chain_work(name, bits, buffer, work_root)
             problems = cell.problems()
-            if damages:
-                cell.damage = damages.get(name, damages.get(short(name), damages.get(None)))
-                if not cell.damage:
-                    problems.append(f"{name}: no --damage for it; a damaged block holds damaged copies only")
-            if cell.damage == "lef" and cell.kit:
-                problems.append(f"{name}: --damage lef needs one of our cells (the kit LEF is not ours to move)")
             for p in problems:
                 log("  input problem: " + p)
             if problems:
                 results.append((cell.id, False))
             else:
                 chains.append(cell)
-        # a damaged LEF is the cell's: no other chain of the block may be built of that cell
-        moved = {c.lef for c in chains if c.damage == "lef"}
-        shared = [c.id for c in chains if c.damage != "lef" and c.lef in moved]
-        if shared:
-            log(f"  input problem: {', '.join(shared)} would be built of a cell whose LEF another chain damages")
+        design = f"ripple{bits}_chains"
+        if a.write_netlist:
+            if len(chains) != len([t for t in todo if t[1] == bits]):
+                log("RESULT: FAIL (no netlist written: input problems above)")
+                return 1
+            os.makedirs(os.path.dirname(os.path.abspath(a.write_netlist)), exist_ok=True)
+            open(a.write_netlist, "w").write(group_netlist(design, chains))
+            log(f"RESULT: PASS (the netlist of {design}, {len(chains)} chains, written to {a.write_netlist})")
+            return 0
+        problem = given and given_netlist_problem(given, design, chains)
+        if problem:
+            log("  input problem: " + problem)
             results += [(c.id, False) for c in chains]
             chains = []
         if chains:
-            results += list(run_group(chains, bits, a.nproc, a.refresh).items())
+            results += list(run_group(chains, bits, a.nproc, a.refresh, work_root, given).items())
     log("")
     for n, ok in results:
         log(f"  {'PASS' if ok else 'FAIL'} {n}")
     passed = all(ok for _, ok in results)
     log(f"RESULT: {'PASS' if passed else 'FAIL'} (chains: {len(results)} chains" +
-        (", damaged copies (" + ", ".join(f"{c + ' ' if c else ''}{k}" for c, k in damages.items()) +
-         ") each rejected by its own check" if damages and passed else "") + ")")
+        (f", routed from the given netlist {given}" if given else "") + ")")
     return 0 if passed else 1
 
 

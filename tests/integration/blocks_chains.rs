@@ -4,10 +4,11 @@
 //! network, and its capacitors, one to the other chain grounded. A device on no chain's port, and
 //! the ports of two chains on one net, stop the split with a message naming them.
 //!
-//! The damaged copies share one block (`run.sh damaged`), so each chain's own part of the block's
-//! netgen report (lvs_by_chain, on hand-written stand-ins of a report) and each damaged chain's own
-//! verdict (chain_verdict) are checked here too: a moved LEF pin is the chain's when netgen names
-//! its nets, and neither damage counts as caught by a fault that is the other chain's.
+//! When the block fails LVS, each chain's own part of the block's netgen report is a check of its
+//! own (lvs_by_chain, on hand-written stand-ins of a report): a moved LEF pin is the chain's when
+//! netgen names its nets, and a fault of the other chain clears it. A given structural netlist
+//! (--netlist) must declare the block with the selected chains' ports (given_netlist_problem), and
+//! the body check (bodies_check, also run alone by --judge-bodies) names a body off the supplies.
 use std::path::PathBuf;
 use std::process::Command;
 
@@ -119,7 +120,7 @@ fn lvs_report(cell: (&str, &str), fragments: &[&str], pins: &[&str]) -> String {
     let row = |l: &str, r: &str| format!("{l:<43}|{r}\n");
     let mut t = row(&format!("Circuit 1: {}", cell.0), &format!("Circuit 2: {}", cell.0));
     t += &format!("{}\n\n", cell.1);
-    t += &row("Circuit 1: ripple2_damaged", "Circuit 2: ripple2_damaged");
+    t += &row("Circuit 1: ripple2_chains", "Circuit 2: ripple2_chains");
     t += &row("Number of nets: 20 **Mismatch**", "Number of nets: 22 **Mismatch**");
     t += "NET mismatches: Class fragments follow (with fanout counts):\n";
     for n in fragments {
@@ -128,7 +129,7 @@ fn lvs_report(cell: (&str, &str), fragments: &[&str], pins: &[&str]) -> String {
     }
     t += &row("(no matching net)", "Net: dummy_21");
     t += "Netlists do not match.\n\nSubcircuit pins:\n";
-    t += &row("Circuit 1: ripple2_damaged", "Circuit 2: ripple2_damaged");
+    t += &row("Circuit 1: ripple2_chains", "Circuit 2: ripple2_chains");
     for p in pins {
         t += &row(p, &format!("{p}_other **Mismatch**"));
     }
@@ -137,7 +138,7 @@ fn lvs_report(cell: (&str, &str), fragments: &[&str], pins: &[&str]) -> String {
 }
 
 /// lvs_by_chain on `report` (None: no report written) for a 2-bit kit fa_1 chain and a 2-bit fa28_1
-/// chain in block ripple2_damaged whose LVS failed: one line `<chain id> <ok> <detail>` per chain.
+/// chain in block ripple2_chains whose LVS failed: one line `<chain id> <ok> <detail>` per chain.
 fn own_parts(case: &str, report: Option<String>) -> String {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("blocks_chains_lvs");
     std::fs::create_dir_all(&dir).unwrap();
@@ -148,7 +149,7 @@ fn own_parts(case: &str, report: Option<String>) -> String {
     }
     python(&format!(
         "cells = [flow.Cell({root:?}, 'sky130_fd_sc_hd__fa_1', 2), flow.Cell({root:?}, 'fa28_1', 2)]\n\
-         for cid, (ok, detail) in flow.lvs_by_chain({path:?}, 'ripple2_damaged', cells, False).items():\n\
+         for cid, (ok, detail) in flow.lvs_by_chain({path:?}, 'ripple2_chains', cells, False).items():\n\
          \x20   print(cid, ok, detail)\n",
         root = root().display().to_string(),
         path = path.display().to_string()
@@ -192,36 +193,83 @@ fn a_fault_of_both_chains_or_of_none_clears_no_chain() {
     }
 }
 
-/// chain_verdict of a 2-bit chain of `cell` damaged by `damage`, from checks `(name, ok)`.
-fn verdict(cell: &str, damage: &str, checks: &[(&str, &str)]) -> String {
-    let list: Vec<String> = checks.iter().map(|(n, o)| format!("({n:?}, {o}, '')")).collect();
+/// given_netlist_problem of `netlist` (written by the test) for the 2-bit block of a kit fa_1 chain
+/// and an fa28_1 chain: "None" or the problem.
+fn given(case: &str, netlist: &str) -> String {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("blocks_chains_given");
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = dir.join(format!("{case}.v"));
+    std::fs::write(&path, netlist).unwrap();
     python(&format!(
-        "c = flow.Cell({root:?}, {cell:?}, 2)\nc.damage = {damage:?}\nprint(*flow.chain_verdict(c, [{list}]))\n",
+        "cells = [flow.Cell({root:?}, 'sky130_fd_sc_hd__fa_1', 2), flow.Cell({root:?}, 'fa28_1', 2)]\n\
+         print(flow.given_netlist_problem({path:?}, 'ripple2_chains', cells))\n",
         root = root().display().to_string(),
-        list = list.join(", ")
+        path = path.display().to_string()
+    ))
+}
+
+/// The generated netlist of that block (group_netlist).
+fn generated() -> String {
+    python(&format!(
+        "cells = [flow.Cell({root:?}, 'sky130_fd_sc_hd__fa_1', 2), flow.Cell({root:?}, 'fa28_1', 2)]\n\
+         sys.stdout.write(flow.group_netlist('ripple2_chains', cells))\n",
+        root = root().display().to_string()
     ))
 }
 
 #[test]
-fn each_damaged_chain_is_rejected_by_its_own_check_alone() {
-    // the block's sign-off fails (the other chain's LEF), its own part of LVS is clean: the swap is
-    // rejected by the simulation, and by nothing else
-    let block_fails = [("netgen lvs", "False"), ("magic drc(full)", "False"), ("own part of lvs", "True"),
-                       ("body check on a damaged copy", "True")];
-    let caught = verdict("sky130_fd_sc_hd__fa_1", "sum-swap", &[&block_fails[..], &[("ngspice tt", "False")]].concat());
-    assert!(caught.starts_with("True RESULT: PASS") && caught.contains("rejected by ngspice tt)"), "{caught}");
-    let unseen = verdict("sky130_fd_sc_hd__fa_1", "sum-swap", &[&block_fails[..], &[("ngspice tt", "True")]].concat());
-    assert!(unseen.starts_with("False RESULT: FAIL") && unseen.contains("NOT rejected"), "{unseen}");
-    // a simulation that rejects it while its own part of LVS fails proves nothing about the swap
-    let own_lvs = verdict("sky130_fd_sc_hd__fa_1", "sum-swap",
-                          &[("own part of lvs", "False"), ("body check on a damaged copy", "True"), ("ngspice tt", "False")]);
-    assert!(own_lvs.starts_with("False ") && own_lvs.contains("not shown: own part of lvs"), "{own_lvs}");
-    // the moved LEF pin: rejected by its own part of LVS, never by the block's sign-off alone
-    let lef = verdict("fa28_1", "lef", &[("netgen lvs", "False"), ("own part of lvs", "False")]);
-    assert!(lef.starts_with("True RESULT: PASS") && lef.contains("rejected by own part of lvs)"), "{lef}");
-    let lef_unseen = verdict("fa28_1", "lef", &[("netgen lvs", "False"), ("klayout drc", "False"),
-                                                ("own part of lvs", "True")]);
-    assert!(lef_unseen.starts_with("False RESULT: FAIL"), "{lef_unseen}");
-    let lef_unknown = verdict("fa28_1", "lef", &[("netgen lvs", "False"), ("own part of lvs", "None")]);
-    assert!(lef_unknown.starts_with("False RESULT: FAIL"), "{lef_unknown}");
+fn a_given_netlist_must_declare_the_block_with_the_chains_ports() {
+    let netlist = generated();
+    assert!(netlist.contains("module ripple2_chains (fa_1_A0, fa_1_A1, "), "{netlist}");
+    assert_eq!(given("generated", &netlist).trim(), "None");
+    // its body is what is routed: two sums swapped keep the ports, so the netlist is accepted
+    let swapped = netlist.replace(".SUM(fa_1_S0)", ".SUM(fa_1_Sx)").replace(".SUM(fa_1_S1)", ".SUM(fa_1_S0)")
+        .replace(".SUM(fa_1_Sx)", ".SUM(fa_1_S1)");
+    assert_ne!(swapped, netlist);
+    assert_eq!(given("swapped", &swapped).trim(), "None");
+    let renamed = given("renamed", &netlist.replace("module ripple2_chains", "module ripple2_other"));
+    assert!(renamed.contains("declares no module ripple2_chains (first module: ripple2_other)"), "{renamed}");
+    let fewer = given("fewer", &netlist.replace("fa28_1_COUT);", ");").replace(", );", ");"));
+    assert!(fewer.contains("not the selected chains'") && fewer.contains("missing: ['fa28_1_COUT']"), "{fewer}");
+    let more = given("more", &netlist.replace("fa28_1_COUT);", "fa28_1_COUT, fa28_1_X);"));
+    assert!(more.contains("not theirs: ['fa28_1_X']"), "{more}");
+    let doubled = given("doubled", &netlist.replace("fa28_1_COUT);", "fa28_1_COUT, fa28_1_COUT);"));
+    assert!(doubled.contains("not the selected chains' (not theirs: [], missing: [], 17 ports for 16)"), "{doubled}");
+}
+
+/// bodies_check of the fa_1 chain's part of [`BLOCK`] (subckt `name`) with `line` added: the
+/// check's (ok, detail).
+fn bodies(case: &str, name: &str, line: &str) -> String {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("blocks_chains_bodies");
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = dir.join(format!("{case}.spice"));
+    let part = format!(
+        "* a hand-written stand-in for a chain's part (tests/integration/blocks_chains.rs)\n\
+         .subckt {name} A0 A1 B0 B1 CIN S0 S1 COUT VPWR VGND\n\
+         X0 S0 A0 VGND VGND sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15\n\
+         X1 S0 A0 VPWR VPWR.t2 sky130_fd_pr__pfet_01v8_hvt ad=0.1 w=0.42 l=0.15\n{line}.ends\n"
+    );
+    std::fs::write(&path, part).unwrap();
+    python(&format!(
+        "c = flow.Cell({root:?}, 'sky130_fd_sc_hd__fa_1', 2)\n\
+         print(*flow.bodies_check([{path:?}], 'ripple2_fa_1_flat', c.ins + c.outs)[1:])\n",
+        root = root().display().to_string(),
+        path = path.display().to_string()
+    ))
+}
+
+#[test]
+fn the_body_check_names_a_body_off_the_supplies() {
+    let clean = bodies("clean", "ripple2_fa_1_flat", "");
+    assert!(clean.starts_with("True every transistor body on a supply port"), "{clean}");
+    let loose = bodies("loose", "ripple2_fa_1_flat",
+                       "X2 S1 A1 VGND a_5_7# sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15\n");
+    assert!(loose.starts_with("False 1 bodies not on a supply port") && loose.contains("X2 body a_5_7#"), "{loose}");
+    // a body on a signal port is not on a supply either
+    let signal = bodies("signal", "ripple2_fa_1_flat",
+                        "X2 S1 A1 VGND CIN sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15\n");
+    assert!(signal.starts_with("False ") && signal.contains("X2 body CIN"), "{signal}");
+    // another chain's netlist: the check cannot run, it judges nothing
+    let other = bodies("other", "ripple2_fa28_1_flat", "");
+    assert!(other.starts_with("None no subckt ripple2_fa_1_flat in "), "{other}");
 }
