@@ -86,11 +86,11 @@ checked against the Verilog model (`docs/m2_chains.md`; per-chain numbers in
 of our cells is one line, e.g. `fa16_1 4 8` (`buffer=sky130_fd_sc_hd__buf_1/2` adds a kit buffer on
 the carry every 2 bits, for a carry that does not restore the level).
 
-`make test` runs the 4-bit block (kit fa_1, our fa28_1 and fa16_1 side by side) and two damaged
-copies that must be rejected, side by side in one block of their own (`ripple4_damaged`), each by
-a check of its own: the 4-bit kit chain routed with two sum outputs swapped by its simulation (its
-own part of LVS clean) and the 4-bit fa28_1 chain with its SUM LEF pin moved by its own part of
-the block's LVS (netgen names its nets and cell). The 8-bit chains are in `make chains` only. Measured pinned to two
+`make test` runs the 4-bit block (kit fa_1, our fa28_1 and fa16_1 side by side). The faults
+planted to prove its checks (the kit chain routed with two sum outputs swapped, caught by its
+simulation; fa28_1's SUM LEF pin moved, caught by the chain's own part of the block's LVS; a body
+cut loose in an extracted netlist, caught by the body check) are tests in tests/faults/faults.toml,
+run by tests/faults/run.py on copies. The 8-bit chains are in `make chains` only. Measured pinned to two
 cores (`taskset -c 4,5`, `--nproc 2`, load 6-9 of 8 cores), the three 4-bit chains: one block each
 (before issue 24) 387 s wall, 581 s CPU (ORFS 77 + 51 + 51 s); one block for all, 268 s wall, 459 s
 CPU (one ORFS run of 81 s, one sign-off of 16 s, two OpenSTA sessions, the same 18 ngspice runs).

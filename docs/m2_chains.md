@@ -40,35 +40,36 @@ Before simulating, every transistor body in the extracted netlists must sit on a
 extraction (RC extraction in the same Magic session as the DRC) once left the n-channel bodies of
 ripple8_fa_1 on a floating net, and ngspice then showed every output stuck high.
 
-Damaged copies must be rejected (`blocks/chains/run.sh damaged`, in `make test`). Both are routed
-side by side in one block, `ripple4_damaged` (one ORFS run), and each is judged by a check of its
-own, never by the block's sign-off, which the moved LEF pin fails for both: the swapped chain by
-its own simulation (which runs although the block fails sign-off), with its own part of LVS clean;
-the chain with the moved pin by its own part of LVS (`lvs_by_chain`: netgen's report of the block
-names the nets, ports and cells it cannot match, each a chain's by its port prefix). Either
-damage left unseen fails the run (tests/integration/blocks_chains.rs checks both verdicts):
+The flow plants no fault. The faults that prove its checks are tests: files in tests/faults/,
+listed in tests/faults/faults.toml, each applied to a copy by tests/faults/run.py, which then runs
+the ordinary flow on the copy and wants the named check to fail, naming the fault's place. Both
+runs take a finished `blocks/chains/run.sh test` run (build/blocks/chains/ripple4_chains) as
+their `from`:
 
-- the 4-bit kit chain routed with S1 and S2 swapped signs off against its own netlist, so only the
-  post-route simulation against the model can catch it (it does: 106 outputs differ at tt and at
-  ss); the same run cuts one body loose in a copy of the extracted netlist and the body check must
-  flag it;
-- the 4-bit chain of the first of our cells in `chains.txt` (fa28_1) routed with its SUM LEF pin
-  moved off its shapes (`blockflow.damage_lef`, as blocks/allcells does). fa28_1 is dense: no li1
-  gap in it is clear of every li1 shape and also far enough from all met1 for a via pad, so the pin
-  goes onto the nearest li1 obstruction (another net of the cell, at 0.55-0.72 x 1.11-1.45 um on
-  the re-routed cell) with its via pad still clear. The router routes it without a violation; on
-  the re-routed cell, in a block of its own, Magic found 4 met1.2 errors and the kit deck 2 m1.2,
-  and netgen rejected it: "Top level cell failed pin matching" (measured; the simulation of that
-  run, while it still ran, had 428 outputs wrong at tt and at ss). In the shared block netgen
-  names fa28_1_S0..S3 and the cell gatelabs__fa28_1 (matched with port errors) and nothing of the
-  kit chain. This chain stops after sign-off: a chain that fails LVS needs no STA or simulation.
-  The block's DRC faults (met1.2, 10 in Magic, 5 in the kit deck in the shared block) are not
-  split by chain and count for neither verdict.
+- `chains-netlist-lef`, one ORFS run of the 4-bit block, routed from that run's netlist given with
+  `--netlist` and with two faults in it. The kit fa_1 chain's S1 and S2 are swapped in the netlist
+  (chains_fa_1_S1_S2_swap.diff): the layout signs off against the netlist it was routed from, so
+  only the post-route simulation against the model (built from the generated netlist) can see it;
+  `ngspice tt` of ripple4_fa_1 fails "on S1, S2" (106 outputs differ, at ss too), its own part of
+  LVS clean. fa28_1's SUM LEF pin is moved off its shapes (chains_fa28_1_SUM_lef.diff, the change
+  the former `--damage lef` made with `blockflow.damage_lef`). fa28_1 is dense: no li1 gap in it is
+  clear of every li1 shape and also far enough from all met1 for a via pad, so the pin sits on a
+  li1 obstruction of the cell (0.55-0.72 x 1.11-1.45 um), its via pad clear. The block then fails
+  LVS, and with it every chain; `own part of lvs` (`lvs_by_chain`: netgen's report of the block
+  names the nets, ports and cells it cannot match, each a chain's by its port prefix) fails for
+  ripple4_fa28_1 alone, naming fa28_1_S2, fa28_1_S3 and the cell gatelabs__fa28_1, and that chain
+  is not simulated. The block's DRC faults (met1 spacing: met1.2 in Magic, m1.2 in the kit deck)
+  are not split by chain.
+- `chains-bodies`: the body check alone (`flow.py --judge-bodies`) on that run's two extracted
+  netlists of ripple4_fa_1, one body of the C-only netlist rewired to a node of its own
+  (chains_fa_1_X0_body.diff): `extracted bodies` fails naming X0. The R+C netlist takes no fixed
+  diff: two Magic runs on one GDS numbered its resistor fragments differently.
 
-The two separate blocks took 178.6 s wall and 203 CPU s pinned to cores 4,5 with `--nproc 2`
-(flows 115.8 s and 62.5 s, ORFS 57.3 s and 51.2 s); the shared block, run twice, 143.6 and 129.7 s
-wall, 176 and 158 CPU s (ORFS 80.9 and 75.2 s; the kit chain's 103-vector tt simulation, 47 and
-38 s, is most of the rest).
+Measured at commit 593ecd5 on 2026-12-18 (10:03-10:10 UTC), pinned to cores 4,5 (`taskset -c
+4,5`): `bash blocks/chains/run.sh test --nproc 2` PASS in 188 s wall; then `.venv/bin/python
+tests/faults/run.py chains-netlist-lef chains-bodies --nproc 2` PASS in 169 s wall (the flow run
+with both faults 169 s, the body check under 1 s). With each fault's change emptied in turn (the
+same commit, 09:57-10:03 UTC), the harness reported that fault NOT caught.
 
 ## Chain table
 
