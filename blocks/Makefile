@@ -2,11 +2,10 @@
 #   make -C blocks allcells                 every row cell of ours (blocks/allcells/cells.txt): PASS/FAIL
 #   make -C blocks chains-test              4-bit ripple-carry chains (blocks/chains/chains.txt)
 #   make -C blocks chains                   every chain (4 and 8 bits)
-#   make -C blocks chains-damaged           4-bit kit chain routed with S1/S2 swapped: PASS = rejected
 #   make -C blocks domains                  M3 cells among kit cells, VDDL strap
 #   make -C blocks refresh                  every chain and the allcells block, their committed
 #                                           reports replaced by this run's (make blocks-refresh)
-.PHONY: allcells chains chains-test chains-damaged domains refresh clean
+.PHONY: allcells chains chains-test domains refresh clean
 RUN := $(CURDIR)/allcells/run.sh
 allcells:
 	$(RUN) real
@@ -14,8 +13,6 @@ chains-test:
 	$(CURDIR)/chains/run.sh test
 chains:
 	$(CURDIR)/chains/run.sh all
-chains-damaged:
-	$(CURDIR)/chains/run.sh damaged
 domains:
 	$(CURDIR)/domains/run.sh
 refresh:

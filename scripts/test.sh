@@ -43,8 +43,6 @@ blocks() {
   local names=() cmds=() py=.venv/bin/python
   [ -x "$py" ] || py=python3
   add() { names+=("$1"); shift; cmds+=("$* --nproc $share"); }
-  add "4-bit chains damaged, one block: kit chain with swapped sums, our first chain cell with a moved LEF pin (each must be rejected by its own check)" \
-    bash blocks/chains/run.sh damaged
   add "4-bit ripple-carry chains of every full-adder cell in one block (OpenROAD, sign-off, STA, post-route ngspice)" \
     bash blocks/chains/run.sh test
   add "allcells block, our cells abutting each other (every group of 5 in one block)" bash blocks/allcells/run.sh abutted
@@ -91,8 +89,10 @@ blocks() {
 }
 stage "block flows (OpenROAD, sign-off, STA, ngspice)" blocks
 # Planted faults in copies of the finished block runs' own outputs (a routed DEF, GDS or
-# netlist): each is judged by the flow's check of that output, with no second ORFS run.
+# extracted netlist, each judged by the flow's check of that output with no second ORFS run), and
+# in the chains' netlist and LEF (one ORFS run of the 4-bit chains with both planted).
 py=.venv/bin/python
 [ -x "$py" ] || py=python3
-stage "planted faults in the block runs' outputs" "$py" tests/faults/run.py allcells-abutted-def domains-routed
+stage "planted faults in the block runs' outputs" \
+  "$py" tests/faults/run.py allcells-abutted-def domains-routed chains-bodies chains-netlist-lef --nproc "$(nproc)"
 stage "the planted-fault harness's own gate" "$py" tests/faults/selftest.py
