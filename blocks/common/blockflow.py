@@ -1,13 +1,14 @@
 """Shared steps of the block flows under blocks/ (allcells, the ripple-carry chains): ORFS place
 and route on sky130hd of a hand-written structural netlist, then sign-off of the merged
 6_final.gds: Magic drc(full), the kit KLayout deck, Magic extraction + netgen LVS against
-OpenROAD's powered netlist; plus the damaged-LEF helper that proves sign-off catches a bad pin.
+OpenROAD's powered netlist. The flows plant no fault: tests/faults/run.py plants each in a copy of
+what a flow reads and runs the flow on it.
 
 Every verdict is parsed from tool output (ORFS, netgen and klayout exit 0 on failure). Every step
 writes under the caller's work folder and records its wall time in TIMES (for information only:
 no verdict depends on it). A check is (name, ok, detail) with ok True, False (the check ran and
 found a fault) or None (its input is missing, so it could not run): None fails a block like False,
-but never counts as a damaged copy rejected.
+but never counts as a planted fault caught (tests/faults/run.py requires False).
 """
 import math
 import os
@@ -144,78 +145,6 @@ def gds_top_cells(path):
     return [c.name for c in ly.top_cells()]
 
 
-
-def _rects(text):
-    return [tuple(map(float, r)) for r in
-            re.findall(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", text)]
-
-
-def _overlap(a, b):
-    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-
-
-def damage_lef(src, dst, macro, pin, cell_w):
-    """Move PIN's li1 port off its real shape: all its RECTs are replaced by one 0.17 x 0.34 um
-    rectangle (a legal li1 pin) at the nearest spot inside the cell that overlaps neither the
-    pin's own shapes nor any other pin or li1 obstruction, so the router happily connects there
-    and the GDS has no li1 under the via (or the wrong one). A dense cell may have no such spot
-    where a via could land (fa28_1: every li1 gap is within a via pad of some met1); then the
-    pin goes onto the nearest li1 obstruction (another net of the cell) instead, still clear of
-    its own and every other pin's shapes: the router lands on that net."""
-    text = open(src).read()
-    pm = re.search(r"(^\s*PIN\s+%s\s*$)(.*?)(^\s*END\s+%s\s*$)" % (pin, pin), text, re.M | re.S)
-    if not pm:
-        sys.exit(f"damage: no PIN {pin} in {src}")
-    own = _rects(pm.group(2))
-    others = []
-    for om in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
-        if om.group(1) != pin and om.group(1) not in POWER_PINS:
-            others += _rects(om.group(2))
-    obs = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", text, re.M | re.S)
-    obs_li1 = []
-    if obs:
-        li = re.search(r"LAYER\s+li1\s*;(.*?)(?=LAYER|\Z)", obs.group(1), re.S)
-        if li:
-            obs_li1 = _rects(li.group(1))
-            others += obs_li1
-    # The moved pin must still be reachable: keep a via's met1 pad (0.29 um) 0.14 um
-    # clear of every met1 the LEF declares (obstructions and other pins).
-    met1 = []
-    for block in re.finditer(r"LAYER\s+met1\s*;(.*?)(?=LAYER|END)", text, re.S):
-        met1 += _rects(block.group(1))
-    cx = sum((r[0] + r[2]) / 2 for r in own) / len(own)
-    cy = sum((r[1] + r[3]) / 2 for r in own) / len(own)
-    pins_li1 = own + [o for o in others if o not in obs_li1]
-    best, onto_obs = None, None
-    w, h, g = 0.17, 0.34, 0.17  # size and clearance (li.3 spacing)
-    edge = 0.3  # away from the cell sides, so the via pad never meets a neighbour's metal
-    for i in range(int((cell_w - w - 2 * edge) / 0.01) + 1):
-        x0 = edge + i * 0.01
-        for j in range(int((ROW_H - 0.34 - h - 0.34) / 0.01) + 1):
-            y0 = 0.34 + j * 0.01
-            r = (x0, y0, x0 + w, y0 + h)
-            grown = (x0 - g, y0 - g, x0 + w + g, y0 + h + g)
-            mx, my = x0 + w / 2, y0 + h / 2
-            pad = (mx - 0.145 - 0.14, my - 0.145 - 0.14, mx + 0.145 + 0.14, my + 0.145 + 0.14)
-            if any(_overlap(pad, m) for m in met1) or any(_overlap(grown, o) for o in pins_li1):
-                continue
-            cost = (abs(mx - cx) + abs(my - cy), r)
-            if not any(_overlap(grown, o) for o in obs_li1):
-                best = min(best or cost, cost)
-            elif any(_overlap(r, o) for o in obs_li1):
-                onto_obs = min(onto_obs or cost, cost)
-    if best is None and onto_obs is None:
-        sys.exit(f"damage: no spot in {macro} for pin {pin} where a via could land")
-    r = (best or onto_obs)[1]
-    port = re.search(r"PORT\s*(.*?)\bEND\b", pm.group(2), re.S)
-    body = pm.group(2)[:port.start(1)] + \
-        f"\n      LAYER li1 ;\n        RECT {r[0]:.3f} {r[1]:.3f} {r[2]:.3f} {r[3]:.3f} ;\n    " + \
-        pm.group(2)[port.end(1):]
-    out = text[:pm.start(2)] + body + text[pm.end(2):]
-    os.makedirs(os.path.dirname(dst), exist_ok=True)
-    open(dst, "w").write(out)
-    where = "" if best else ", onto a li1 obstruction of another net"
-    return f"moved to li1 RECT {r[0]:.3f} {r[1]:.3f} {r[2]:.3f} {r[3]:.3f} (off all its {len(own)} real shapes{where})"
 
 
 
@@ -581,12 +510,6 @@ def passed(checks):
     """Every check ran and passed (and there is at least one)."""
     return bool(checks) and all(o is True for _, o, _ in checks)
 
-
-def found_faults(checks, names):
-    """Those of names whose check ran and found a fault: what may count as a damaged copy
-    rejected (a check that could not run rejects nothing)."""
-    verdict = {n: o for n, o, _ in checks}
-    return [n for n in names if verdict.get(n) is False]
 
 
 def committed_copy(pairs, checks, refresh):
