@@ -41,9 +41,11 @@ module per topic; `cargo test --release --test integration grade_cases::` runs o
 liberty-db's parser compiled once beside it (`crates/liberty-readback`), the grader cases of
 every lab are graded as one batch whose kit-deck DRC is one KLayout run over every case's
 placements merged side by side (`grade::grade_batch`, `signoff::merge`), the abutment screen
-computes each pair of edge profiles once, characterization starts its costliest cells first, a
-damaged chain simulates only its first corner (tt rejects it), the chains, the damaged chains
-and the abutting groups each share one block, and the block flows run two at a time. The fastest
+computes each pair of edge profiles once, characterization starts its costliest cells first, the
+chains and the abutting groups each share one block, the faults planted in a block's routed
+outputs are judged on copies of the finished run's files with no second ORFS run
+(tests/faults/faults.toml, the one list of planted faults), and the block flows run two at a
+time. The fastest
 run so far, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of 2026-12-17
 (commit 59a51df) with the machine's other cores nearly idle, passed in 2209 s (37 min): set-up
 with Debian's Rust and the crates 189 s, build 302 s, unit tests 3 s (157), integration tests
@@ -196,7 +198,11 @@ input vector (or every ordered pair) rather than a sample.
 - `scripts/`: Magic Tcl, KLayout Python and shell the runners drive.
 - `labs/<lab>/`: the student skeleton and the lab sheet.
 - `tests/cases/`: project-written submissions (reference and damaged); `tests/fixtures/`:
-  files taken from elsewhere.
+  files taken from elsewhere; `tests/faults/`: the one list of planted faults (`faults.toml`:
+  the faulty grader cases, the faults the integration tests plant, the block faults as diffs and
+  scripts, each with the check that must catch it) and `run.py`, which plants a block fault in a
+  copy and runs the ordinary flow on it (docs/signoff.md, "Planted faults"); `tests/support/`:
+  the tests' own tools (the GDS edit that damages copies).
 - Liberty: each cell's files in its folder (above), from our own ngspice runs on Magic's
   R+C extraction (the netlist the grader and the benches simulate), with state-dependent arcs
   (`when`/`sdf_cond`) beside the worst-case default arcs and limits derived at 98 % of
