@@ -192,7 +192,8 @@ fn every_block_run_is_run_by_ci_and_every_fault_file_reads() {
         if !called {
             problems.push(format!("run {} is not given to tests/faults/run.py in scripts/test.sh", r.id));
         }
-        assert!(!r.inputs.is_empty() && !r.command.is_empty(), "run {}: no inputs or command", r.id);
+        assert!(!r.command.is_empty(), "run {}: no command", r.id);
+        assert!(!r.inputs.is_empty() || r.from.is_some(), "run {}: neither inputs nor a finished run to copy", r.id);
         if let Some(from) = &r.from {
             assert!(from.starts_with("build/"), "run {}: `from` {from} is not a run's folder under build/", r.id);
         }
