@@ -32,7 +32,8 @@ n-bit chain is `ripple<n>_chains`. Per block:
      compared with the committed copies in blocks/chains/<chain>/ (blocks/common/compare_reports.py
      states the tolerances); --refresh replaces the committed copies instead (make blocks-refresh).
      The block's sign-off checks are in every chain's list: a fault there fails every chain.
-     Each chain's checks go to <work>/ripple<n>_chains/<chain>/summary.json.
+     Each chain's checks go to <work>/ripple<n>_chains/<chain>/summary.json, the block's verdict
+     ({"pass", "chains"}) to <work>/ripple<n>_chains/summary.json.
 <work> is build/blocks/chains unless --work names another folder.
 --judge-bodies SPICE... runs the body check of step 4 alone on given extracted netlists of the one
 selected chain (each holding subckt <chain>_flat, as the split writes it) and writes the check to
@@ -674,6 +675,9 @@ def run_group(chains, bits, nproc, refresh, work_root=WORK, given=None):
         os.makedirs(work_of(c), exist_ok=True)
         json.dump(reports[c.id], open(f"{work_of(c)}/summary.json", "w"), indent=1)
         log(verdicts[c.id][1])
+    # the block's own verdict beside its chains' (tests/faults/run.py copies a block only if it passed)
+    json.dump({"pass": all(v[0] for v in verdicts.values()), "chains": {cid: v[0] for cid, v in verdicts.items()}},
+              open(f"{work}/summary.json", "w"), indent=1)
     return {cid: v[0] for cid, v in verdicts.items()}
 
 
