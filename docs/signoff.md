@@ -346,3 +346,44 @@ group 0 (tg_1 mux2i_1 xnx2_1 cplsum_1 xnx8_1): npc.1:4`; `allcells-abutted-def` 
 gap -0.460 um`; `allcells-lef` 55 s, netgen lvs failed naming `gatelabs__tg_1_0/Y`. With each
 fault file's change taken out (the scripts' shift set to 0, the diff's hunk a trailing space; not
 committed) the same command gave RESULT: FAIL, each fault `NOT caught`.
+
+## Planted faults: the one list
+
+A fault planted to prove a check is test material, so no flow a user runs carries one: the block
+flows judge what they are given (no `--damage` option or damaged mode is left in blocks/,
+scripts/, src/ or the Makefile), and the code that damaged GDS copies for the tests lives in
+tests/integration/gds_edit.rs and tests/support/gds_edit.py. Every planted fault of the project
+is one entry of tests/faults/faults.toml, with the designs it is planted in and the check that
+must catch it:
+
+- `[[grader]]`: each faulty grader case of tests/cases/<lab>/cases.toml (student submissions,
+  specification, section 8.2), run by grade_cases.
+- `[[test]]`: the faults the integration tests plant in copies of a cell's GDS, CDL, LEF,
+  Liberty or .mag.
+- `[[run]]` / `[[fault]]`: the block faults. Each is a file in tests/faults/: a unified diff (a
+  LEF, a netlist) or a short Python script (a GDS through KLayout, a routed DEF), whose first line
+  says it is a deliberate test bug and whose `# Must be caught by:` line names the check.
+  `tests/faults/run.py <run>` mirrors what the flow reads into build/faults/<run>/root (links,
+  the changed files copied), plants the run's faults, runs the ordinary flow on the copy, and
+  requires each fault's check to fail in the flow's summary.json, its detail naming the fault's
+  place; the flow must end FAIL with a verdict (exit 1). A run with `from` copies a finished run's
+  work folder instead (which must have passed) and judges the copy with the flow's own check of
+  that file (`--judge-def`, `--judge-signoff`, `--judge-pwr`, `--judge-bodies`): no second ORFS
+  run. Faults that can share one flow invocation share it (the chains' sum swap and LEF pin in one
+  block; the domains' VDDL short, placement and VDDL net in one judgement).
+
+The specification's two planted faults are entries: section 4.4, xnx2_1's cross-coupled gate
+node cut (grader case `xcouple_gate_cut`), and section 6.4, isolo_1's data and isolation enable
+swapped (`swapped_enable`, `swapped_enable_gds`). Each entry that stands for one of section 10.9's
+five CI damages says which (`damage`). tests/integration/faults_list.rs reads the list whole (an
+unknown or missing field fails it) and holds it to what runs: the grader section equal to the
+cases that must fail, each named test present in the integration binary, each block run given to
+run.py by scripts/test.sh, each fault file of tests/faults in the list, and the cells a damage is
+planted in by no entry listed in docs/unmet.md (today: the spacing cut and the only contact
+removed not on the six M3 cells; two inputs swapped or an inner node cut not on isohi_1, lsdn_1,
+lsiso_1, lsup_2, tgmaj_1). `tests/faults/selftest.py`, after the block flows, shows run.py's own
+gate: a fault that changes nothing is reported `NOT caught` and fails the run, the real one
+passes, and a garbled list, a fault file without its header, an unknown run and a missing
+`from` run are refused.
+
+`tests/faults/table.py --results <log>` prints the list below from faults.toml and a run's log.
