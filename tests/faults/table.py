@@ -30,7 +30,8 @@ def main():
         for line in open(a.results, errors="replace"):
             m = re.match(r"\s+(ok|FAIL)\s+(\S+): (.*)", line)
             if m:
-                results[m.group(2)] = ("caught" if m.group(1) == "ok" else "NOT caught") + ": " + m.group(3).strip()
+                # run.py's own words: `caught by ...` or `NOT caught: ...`, `did not run`, ...
+                results[m.group(2)] = m.group(3).strip()
     marks = lambda e: " ".join(x for x in (f"spec {e['spec']}" if e.get("spec") else "",
                                           e.get("damage", "")) if x) or "-"
     print("Block faults (tests/faults/run.py):\n")

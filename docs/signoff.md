@@ -387,3 +387,114 @@ passes, and a garbled list, a fault file without its header, an unknown run and 
 `from` run are refused.
 
 `tests/faults/table.py --results <log>` prints the list below from faults.toml and a run's log.
+The last run: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of 7e09112,
+2026-12-18 10:39-11:31 UTC (ci15, docs/bench/ci.md): PASS; every block fault below caught by its
+check (its run.py line quoted), `tests/faults/selftest.py` PASS (6 cases), and the integration stage
+(183 tests, grade_cases and the tests named below among them) passed, so every grader case failed
+as its manifest says and every listed test held.
+
+Block faults (tests/faults/run.py):
+
+| fault | run | breaks | check | spec / damage | last result |
+|---|---|---|---|---|---|
+| allcells-lef-pin-tg_1-Y | allcells-lef | tg_1's Y pin moved off its shape in the LEF ORFS reads | netgen lvs | LEF pin moved | caught by `netgen lvs`: Final result: Netlists do not match. \| allcells: Netlists do not match.; allcells: Final result: Netlists do not match. \| unmatched: o0_Y, gatelabs__tg_1_0/Y |
+| allcells-npc-mux2i_1 | allcells-npc | mux2i_1's full-width NPC band 0.2 um up in the GDS the block merges (where it sat before the template rule) | klayout drc | - | caught by `klayout drc`: 4 errors; npc.1:4 \| by group: group 0 (tg_1 mux2i_1 xnx2_1 cplsum_1 xnx8_1): npc.1:4 |
+| allcells-abutted-moved-u12_fa28_1 | allcells-abutted-def | u12_fa28_1 one site right in the routed DEF of `blocks/allcells/run.sh abutted` (a gap beside u11_ha_1) | abutted rows, group 1 | - | caught by `abutted rows, group 1`: xnx8_1 ha_1 fa28_1 fa28_2 tgmaj_1: u11_ha_1 \| u12_fa28_1: gap 0.460 um; u12_fa28_1 \| u13_fa28_2: gap -0.460 um |
+| domains-lef-pin-lsup_1-X | domains-lef | lsup_1's X pin moved off its shapes in the LEF ORFS reads | netgen lvs | LEF pin moved | caught by `netgen lvs`: Final result: Top level cell failed pin matching. \| domains: Netlists do not match.; domains: Final result: Top level cell failed pin matching. \| unmatched: gatelabs__isohi_1_0/X, gatelabs__isohi_1_0/A, gatelabs__lsup_2_0/X, out_up, out_iso, gatelabs__lsup_1_0/X, VDD, VSS and 7 more |
+| domains-vddl-short | domains-routed | the VDDL strap shorted to the VPWR rail under it in the routed GDS (a met2 riser and a via1) | netgen lvs | - | caught by `netgen lvs`: Final result: Top level cell failed pin matching. \| domains: Netlists do not match.; domains: Final result: Top level cell failed pin matching. \| unmatched: VDD \| no layout match for: VDDL |
+| domains-placement-lsiso-up | domains-routed | the VDDL cell u_lsiso moved up one double row in the routed DEF | placement | - | caught by `placement`: VDDL cells on several rows: u_lsdn y 32.64, u_lsup1 y 32.64, u_lsup2 y 32.64, u_lsiso y 38.08 |
+| domains-vddl-net-lsdn-on-vdd | domains-routed | u_lsdn's VDDL pin on net VDD in the powered netlist | vddl net | - | caught by `vddl net`: 3 of 4 VDDL pins on net VDDL in the powered netlist; VDDL pins on other nets: u_lsdn on VDD |
+| chains-sum-swap-fa_1-S1-S2 | chains-netlist-lef | the kit fa_1 4-bit chain routed from a netlist with its sums S1 and S2 swapped | ngspice tt | - | caught by `ngspice tt`: 103 vectors x 5 outputs (+ carry-propagate twice), 106 differ from the model, on S1, S2; first: vector 3 S1 got 0 want 1 |
+| chains-lef-pin-fa28_1-SUM | chains-netlist-lef | fa28_1's SUM pin moved off its shapes in the LEF ORFS reads | own part of lvs | - | caught by `own part of lvs`: netgen cannot match 3 of this chain's: fa28_1_S2, fa28_1_S3, cell gatelabs__fa28_1 |
+| chains-body-fa_1-X0 | chains-bodies | one transistor body of ripple4_fa_1's C-only extracted netlist rewired to a node of its own | extracted bodies | - | caught by `extracted bodies`: 1 bodies not on a supply port, first ripple4_fa_1_flat.pex.spice: X0 body body_cut_loose |
+
+Faults the integration tests plant (tests/integration):
+
+| test | breaks | designs | check | spec / damage |
+|---|---|---|---|---|
+| foundation::a_spacing_cut_fails_both_drc_decks | a met1 cut below the spacing rule (m1.2) in a copy of tg_1's GDS | tg_1 | Magic DRC (full) and the kit's KLayout deck | spacing cut |
+| signoff_drc::slivers_below_spacing_fail_both_decks | met1 slivers below the spacing rule in a copy of the kit's inv_1 (the decks' stand-in) | sky130_fd_sc_hd__inv_1 | Magic DRC (full) and the kit's KLayout deck | spacing cut |
+| foundation::removing_the_only_contact_of_a_node_fails_lvs | the single licon of tg_1's nfet Y diffusion removed | tg_1 | sign-off LVS | only contact removed |
+| signoff_lvs::removing_the_nmos_drain_contacts_fails_lvs | both licons of the kit inv_1's nfet drain removed | sky130_fd_sc_hd__inv_1 | sign-off LVS | only contact removed |
+| adders::fa28_1_with_a_contact_removed_fails | a contact removed in a copy of fa28_1's GDS | fa28_1 | the M2 adder bench (simulation against the truth table) | only contact removed |
+| adders::xnx2_1_with_a_contact_removed_fails | a contact removed in a copy of xnx2_1's GDS | xnx2_1 | the M2 adder bench (simulation against the truth table) | only contact removed |
+| signoff_lvs::a_reference_with_swapped_pins_fails_lvs | A and Y swapped on the devices of the kit inv_1's reference netlist | sky130_fd_sc_hd__inv_1 | sign-off LVS (pin matching) | - |
+| signoff_lvs::a_pin_shorted_to_a_rail_is_named_where_it_meets_the_rail | xnx2_1's B pin shorted to a rail | xnx2_1 | extraction (the short named where it meets the rail) | - |
+| signoff_lvs_cells::a_w_or_l_just_past_netgens_tolerance_fails_lvs_and_just_inside_passes | one device's W or L 1.5 times netgen's tolerance off in a copy of the CDL, per cell and model | every cell | sign-off LVS (property) | - |
+| signoff_lvs_cells::a_cdl_with_two_ports_swapped_fails_sign_off_lvs_on_the_port_order_alone | two signal ports, and two supply ports, swapped in the .subckt line of a copy of the CDL | every cell | sign-off LVS (port order) | - |
+| signoff_abut::an_npc_band_back_on_its_gate_contacts_is_caught | mux2i_1's NPC band back where it was before the abutment rule | mux2i_1 | the kit's KLayout deck on the abutment pairs (npc.1) | - |
+| signoff_abut::an_lvtn_shape_at_a_side_edge_fails_the_screen | an lvtn shape at mux2i_1's side edge | mux2i_1 | the abutment screen | - |
+| m3_lsup::a_fault_only_kit_rows_meet_fails_the_kit_row_placement | stray poly below lsup_1's bottom edge, where only the kit rows have devices | lsup_1 | Magic DRC and the kit's KLayout deck beside kit rows | - |
+| views_lef::a_pin_moved_off_its_shape_is_caught | tg_1's pin rectangle moved onto empty li1 in a copy of its LEF | tg_1 | the LEF check (pins on their nets in the GDS) | LEF pin moved |
+| views_lef::every_cells_first_input_moved_off_its_shape_is_caught | the first rectangle of each cell's first input pin moved to empty li1 (fa28_1, xnx8_1: onto their last output) in a copy of its LEF | every cell | the LEF check (pins on their nets in the GDS) | LEF pin moved |
+| views_libs::one_arc_per_cell_resimulated_lands_within_ten_percent_and_a_halved_delay_fails | one arc's delay halved in a copy of each cell's Liberty (tt) | every cell | the re-simulation of one arc per cell (10 %) | Liberty delay halved |
+| views_libs::one_state_dependent_arc_per_cell_resimulated_at_ss_n40c_and_a_halved_one_fails | one state-dependent arc's delay halved in a copy of each cell's Liberty (ss -40 C) | every cell | the re-simulation of one state arc per cell | Liberty delay halved |
+| views_libs::a_max_capacitance_raised_to_the_largest_load_fails_the_transition_check | an output's max_capacitance raised to the largest table load in a copy of a Liberty file | every cell | the transition check at max_capacitance | - |
+| charz_inv::interpolation_check_passes_on_a_7x7_library_and_catches_a_halved_table | a delay table halved in a copy of a characterized inverter's library | inverter stand-in | the interpolation check | - |
+| charz_cells::written_verilog_models_match_the_functions_and_a_wrong_one_is_reported | a Verilog model with a wrong function | every cell | the Verilog model check | - |
+| views_mag::a_mag_without_its_mask_hints_loses_the_implant_bands | a .mag written without its mask hints | tg_1 | the .mag drawing comparison | - |
+| views_pins::a_pin_renamed_or_turned_around_in_one_view_is_named_and_an_unreadable_view_fails | a pin renamed or turned around in one view of tg_1 (.v, .lef, .lib, .cdl, .sym) | tg_1 | the views' pin-name check | - |
+
+Faulty grader cases (tests/cases/<lab>/cases.toml, run by grade_cases):
+
+| lab | case | check | spec / damage |
+|---|---|---|---|
+| cplsum_1 | restorer_gate_cut | lvs | inputs swapped or inner node cut |
+| cplsum_1 | m1_spacing | drc_klayout | spacing cut |
+| cplsum_1 | no_contact | lvs | only contact removed |
+| fa16_1 | carry_select_cut | lvs | inputs swapped or inner node cut |
+| fa16_1 | m1_spacing | drc_klayout | spacing cut |
+| fa16_1 | no_contact | lvs | only contact removed |
+| fa28_1 | carry_to_sum_cut | lvs | inputs swapped or inner node cut |
+| fa28_1 | m1_spacing | drc_klayout | spacing cut |
+| fa28_1 | no_contact | lvs | only contact removed |
+| fa28_2 | carry_to_sum_cut | lvs | inputs swapped or inner node cut |
+| fa28_2 | m1_spacing | drc_klayout | spacing cut |
+| fa28_2 | no_contact | lvs | only contact removed |
+| ha_1 | carry_gate_cut | lvs | inputs swapped or inner node cut |
+| ha_1 | m1_spacing | drc_klayout | spacing cut |
+| ha_1 | no_contact | lvs | only contact removed |
+| isolo_1 | swapped_enable | build | spec 6.4 inputs swapped or inner node cut |
+| isolo_1 | swapped_enable_gds | lvs | spec 6.4 inputs swapped or inner node cut |
+| lsiso_1 | boxed_sleep | build | - |
+| lsup_1 | vddl_via_cut | lvs | inputs swapped or inner node cut |
+| lsup_1 | weak_pulldown | build | - |
+| lsup_1 | weak_pulldown_gds | contention | - |
+| lsup_1 | diode_loads_source | build | - |
+| lsup_1 | diode_loads | contention | - |
+| mux2i_1 | swapped_inputs | build | inputs swapped or inner node cut |
+| mux2i_1 | swapped_inputs_gds | lvs | inputs swapped or inner node cut |
+| mux2i_1 | npc_old_band | template | - |
+| mux2i_1 | m1_spacing | drc_klayout | spacing cut |
+| mux2i_1 | no_contact | lvs | only contact removed |
+| mux2i_1 | kit_topology | lvs | - |
+| tg_1 | mag_tight_implants | template | - |
+| tg_1 | bad_syntax | build | - |
+| tg_1 | wrong_top | build | - |
+| tg_1 | mag_missing_cell | build | - |
+| tg_1 | m1_sliver | drc_klayout | spacing cut |
+| tg_1 | no_contact | lvs | only contact removed |
+| tg_1 | pins_shorted | extract | - |
+| tg_1 | swapped_enable | build | inputs swapped or inner node cut |
+| tg_1 | swapped_enable_gds | sim | inputs swapped or inner node cut |
+| tg_1 | pfet_below_range | build | - |
+| tg_1 | pfet_above_range | build | - |
+| tg_1 | pfet_below_range_gds | lvs | - |
+| tg_1 | pfet_above_range_gds | lvs | - |
+| tg_1 | floating_pfet_diffusion | lvs | - |
+| tg_1 | pin_off_device | build | - |
+| tg_1 | shape_outside_frame | template | - |
+| tg_1 | ordered_twice | build | - |
+| tg_1 | route_error_um | build | - |
+| tgmaj_1 | m1_spacing | drc_klayout | spacing cut |
+| tgmaj_1 | no_contact | lvs | only contact removed |
+| xnx2_1 | xcouple_gate_cut | lvs | spec 4.4 inputs swapped or inner node cut |
+| xnx2_1 | m1_spacing | drc_klayout | spacing cut |
+| xnx2_1 | no_contact | lvs | only contact removed |
+| xnx2_1 | shared_tail_12 | build | - |
+| xnx2_1 | fixed_met1_on_rail | build | - |
+| xnx2_1 | fixed_li1_on_rail | build | - |
+| xnx2_1 | b_shorted_to_vpwr | extract | - |
+| xnx8_1 | feedback_gate_cut | lvs | inputs swapped or inner node cut |
+| xnx8_1 | m1_spacing | drc_klayout | spacing cut |
+| xnx8_1 | no_contact | lvs | only contact removed |

@@ -59,6 +59,20 @@ foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed wit
   extracted twice (unordered, then in the kit's order) 8.1 s in `extracted_inv_matches_the_kit_netlist`:
   about 10 s of test time; the rest of the integration stage's 183 s over ci13 (f2c559c, 1525 s for 170 tests, in the closing note of issues 25 and 36)
   was views_libs and grade_cases beside the busy cores (699 and 543 s of test time).
+- **ci15**: the same command at 7e09112 (issue 38, planted faults as patches; docs/signoff.md,
+  "Planted faults"), 2026-12-18 10:39-11:31 UTC, with the full integration suite of another clone
+  on six of the other cores for its first 25 minutes: PASS in 3094 s (set-up 229, build 362, unit 3
+  (205 tests), integration 1866 (183 tests), cells 6, block flows 458, the faults planted in the
+  block runs' outputs 169, the harness's own gate 1), 5652 s of user CPU (193 %), `git status` clean
+  after it. What the list of planted faults costs on two cores: three fault runs of the ordinary
+  flows among the block flows (allcells-lef 62 s, allcells-npc 56 s, domains-lef 64 s, where ci14
+  ran the allcells damaged LEF 56 s, the NPC copy 52 s and the damaged chains 119 s), and after them
+  169 s (chains-netlist-lef, one ORFS run of the 4-bit chains with the sum swap and the moved LEF
+  pin, most of it; allcells-abutted-def, domains-routed and chains-bodies judge copies of finished
+  runs' files in 10 s together); in the integration stage, every cell's moved LEF pin 8.4 s and the
+  list's own tests under 0.1 s. The domains' LEF-pin fault, not in CI before, is one of the three.
+  Against ci14 the run took 495 s more: about 230 s is the list, the rest the busier machine
+  (integration 157 s more on the same tests, the chains block 439 s against 340 s).
 - **ci4** (b49a5fd, 3636 s) and **ci3** (bb5e385, 2852 s): earlier runs, kept for the trend.
 
 ## Stages
