@@ -46,3 +46,24 @@ fn a_kit_copy_equals_its_kit_cell_and_a_changed_one_does_not() {
         report.candidates, report.seconds
     );
 }
+
+/// The specification's XOR check (section 10.8) on every cell: the layout as built (the shared
+/// build of views_support), against every kit cell of its size, equals none.
+#[test]
+fn no_cell_of_ours_equals_a_kit_cell() {
+    use rayon::prelude::*;
+    let p = crate::views_support::prepared();
+    let start = std::time::Instant::now();
+    let equal: Vec<String> = p
+        .cells
+        .par_iter()
+        .filter_map(|cell| {
+            let report = xor_against_kit(&cell.gds, &cell.view.name).unwrap_or_else(|e| panic!("{}: XOR could not run: {e}", cell.view.short));
+            println!("{}: {} kit cells of its size, closest {:?}", cell.view.short, report.candidates, report.closest.as_ref().map(|c| (&c.kit_cell, &c.layers)));
+            report.equal_kit_cell().map(|k| format!("{} equals {k}", cell.view.short))
+        })
+        .collect();
+    println!("XOR of {} cells against the kit: {:.1} s after the build", p.cells.len(), start.elapsed().as_secs_f64());
+    assert_eq!(p.cells.len(), 16);
+    assert!(equal.is_empty(), "{}", equal.join("\n"));
+}
