@@ -164,17 +164,5 @@ fn a_missing_item_an_unknown_test_an_empty_item_and_a_missing_row_each_fail() {
 
 #[test]
 fn a_garbled_or_missing_list_fails_the_reading() {
-    let dir = gatelabs::signoff::build_dir("test").join("docs_deliverables");
-    std::fs::create_dir_all(&dir).unwrap();
-    let text = std::fs::read_to_string(root().join("docs/deliverables.toml")).unwrap();
-    for (name, garbled) in [
-        ("unknown_field", text.replacen("what = ", "waht = ", 1)),
-        ("missing_field", text.replacen("shown_by = ", "# shown_by = ", 1)),
-        ("cut", text[..text.len() / 2].to_string() + "\n[[item"),
-    ] {
-        let path = dir.join(format!("{name}.toml"));
-        std::fs::write(&path, garbled).unwrap();
-        assert!(read(&path).is_err(), "{name}: read without an error");
-    }
-    assert!(read(&dir.join("none.toml")).unwrap_err().contains("none.toml"));
+    crate::faults_list::garbled_copies_fail_the_reading("docs/deliverables.toml", ("what = ", "waht = "), "shown_by = ", "[[item", read);
 }

@@ -311,19 +311,29 @@ fn a_gap_without_its_row_and_a_row_naming_a_covered_cell_both_fail() {
     assert!(coverage_problems(&covered, &cells, other).iter().any(|p| p.contains("does not name b_1")));
 }
 
-#[test]
-fn a_garbled_or_missing_list_fails_the_reading() {
-    let dir = gatelabs::signoff::build_dir("test").join("faults_list");
+/// Copies of the list file `list` (under the repository) garbled three ways (a field renamed, a
+/// field commented out, the text cut in half), written under build/; each must fail `read`, as
+/// must a file that does not exist (its error naming it). Shared by every committed list's test.
+pub fn garbled_copies_fail_the_reading<T>(list: &str, renamed: (&str, &str), dropped: &str, table: &str, read: impl Fn(&Path) -> Result<T, String>) {
+    let stem = Path::new(list).file_stem().unwrap().to_string_lossy().into_owned();
+    let dir = gatelabs::signoff::build_dir("test").join("garbled_lists").join(stem);
     std::fs::create_dir_all(&dir).unwrap();
-    let text = std::fs::read_to_string(root().join("tests/faults/faults.toml")).unwrap();
+    let text = std::fs::read_to_string(root().join(list)).unwrap();
     for (name, garbled) in [
-        ("unknown_field", text.replacen("check = ", "chekc = ", 1)),
-        ("missing_field", text.replacen("case = ", "# case = ", 1)),
-        ("cut", text[..text.len() / 2].to_string() + "\n[[grader"),
+        ("unknown_field", text.replacen(renamed.0, renamed.1, 1)),
+        ("missing_field", text.replacen(dropped, &format!("# {dropped}"), 1)),
+        ("cut", text[..text.len() / 2].to_string() + "\n" + table),
     ] {
+        assert_ne!(garbled, text, "{name}: the garbling changed nothing");
         let path = dir.join(format!("{name}.toml"));
         std::fs::write(&path, garbled).unwrap();
-        assert!(read_list(&path).is_err(), "{name}: read without an error");
+        assert!(read(&path).is_err(), "{list} {name}: read without an error");
     }
-    assert!(read_list(&dir.join("none.toml")).unwrap_err().contains("none.toml"));
+    let none = dir.join("none.toml");
+    assert!(read(&none).err().is_some_and(|e| e.contains("none.toml")), "{list}: a missing file must be an error naming it");
+}
+
+#[test]
+fn a_garbled_or_missing_list_fails_the_reading() {
+    garbled_copies_fail_the_reading("tests/faults/faults.toml", ("check = ", "chekc = "), "case = ", "[[grader", read_list);
 }
