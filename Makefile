@@ -43,7 +43,9 @@ skeletons: $(GATELABS)
 	@for lab in $(notdir $(wildcard labs/*)); do $(GATELABS) skeleton --lab $$lab > /dev/null || exit 1; done
 
 # Each cell's Liberty files at all nine corners, into its own folder; `make temps CELLS=tg_1`
-# rewrites only tg_1's files.
+# rewrites only tg_1's files. A cell that does not build or a job that fails makes it exit
+# non-zero (`characterize: INCOMPLETE: ...`, naming cell and corner); the files it did write
+# are left as they are.
 temps: $(GATELABS)
 	@$(GATELABS) characterize $(addprefix cells/,$(CELLS)) --all-corners
 

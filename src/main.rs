@@ -33,7 +33,7 @@ enum Command {
     Grade(gatelabs::grade::GradeArgs),
     /// Write a lab's skeleton.sym and skeleton.route (frame, pins, device list, empty strips) from its lab.toml and netlist.
     Skeleton(gatelabs::grade::skeleton::SkeletonArgs),
-    /// Build, extract (with parasitic C) and characterize cells with ngspice; one Liberty file per cell and corner, in the cell's folder.
+    /// Build, extract (with parasitic C) and characterize cells with ngspice; one Liberty file per cell and corner, in the cell's folder. Exits non-zero (INCOMPLETE) when a cell, job or datasheet failed, after writing the rest.
     Characterize(gatelabs::views::library::CharacterizeArgs),
     /// Merge the cells' Liberty files into one library per corner (build/lib/gatelabs__<corner>.lib) and, with level shifters, per corner and VDDL (gatelabs__<corner>_vddl<volts>.lib).
     LibertyMerge(gatelabs::views::cell_libs::MergeArgs),

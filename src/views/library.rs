@@ -8,8 +8,11 @@
 //! compares equal to the committed one on the same machine; `<cell>__<corner>.passgate.json`
 //! for cells without plain logic; and, when tt and ss are there, the datasheet. No other
 //! cell's files are touched; `gatelabs liberty-merge` makes the per-corner libraries.
-//! A cell that does not build is skipped with a notice; a job that fails removes that cell's
-//! file at that corner, with a notice, and the run ends with `INCOMPLETE`.
+//! A cell that does not build is skipped with a notice, a job that fails removes that cell's
+//! file at that corner with a notice, and the other cells' files are still written; the run
+//! then ends with an error ([`Shortfall`]: `characterize: INCOMPLETE`, how many cells, jobs and
+//! datasheets failed and which cell at which corner, and that the files written are left as
+//! they are), so the command exits non-zero whenever anything is missing.
 use super::cell::{prepare, CellView, PreparedCell};
 use super::passgate::{self, PassGateReport};
 use crate::charz::corner::Corner;
@@ -66,6 +69,15 @@ pub fn prepare_cells(
     build_root: &Path,
     skip_failures: bool,
 ) -> Result<Vec<PreparedCell>> {
+    prepare_or_skip(dirs, build_root, skip_failures).map(|(cells, _)| cells)
+}
+
+/// [`prepare_cells`], also returning each skipped folder with why it failed.
+fn prepare_or_skip(
+    dirs: &[PathBuf],
+    build_root: &Path,
+    skip_failures: bool,
+) -> Result<(Vec<PreparedCell>, Vec<String>)> {
     let work = build_root.join("views");
     let results: Vec<(PathBuf, Result<PreparedCell>)> = dirs
         .par_iter()
@@ -75,6 +87,7 @@ pub fn prepare_cells(
         })
         .collect();
     let mut cells = Vec::new();
+    let mut skipped = Vec::new();
     for (dir, r) in results {
         match r {
             Ok(c) => {
@@ -85,13 +98,14 @@ pub fn prepare_cells(
                 cells.push(c)
             }
             Err(e) if skip_failures && crate::tool::infrastructure(&e).is_none() => {
-                eprintln!("notice: skipping {}: {e:#}", dir.display())
+                eprintln!("notice: skipping {}: {e:#}", dir.display());
+                skipped.push(dir.display().to_string());
             }
             Err(e) => return Err(e.context(format!("preparing {}", dir.display()))),
         }
     }
     cells.sort_by(|a, b| a.view.name.cmp(&b.view.name));
-    Ok(cells)
+    Ok((cells, skipped))
 }
 
 /// Everything one characterization produced.
@@ -254,19 +268,72 @@ pub fn production_options(build_root: &Path, quick: bool) -> CharOptions {
     CharOptions::new(size, &build_root.join("views").join("charz"))
 }
 
-/// The `characterize` command.
+/// What a `characterize` run left undone. The run still writes every file it can; then
+/// [`Shortfall::verdict`] turns anything here into the command's error, so that it exits
+/// non-zero.
+#[derive(Debug, Default, Clone, PartialEq)]
+pub struct Shortfall {
+    /// Cell folders given, and those that could not be read, built or extracted.
+    pub cells_given: usize,
+    pub cells_skipped: Vec<String>,
+    /// Jobs run, and those that failed (`<cell> <corner>`).
+    pub jobs_run: usize,
+    pub jobs_failed: Vec<String>,
+    /// Cells whose datasheet could not be written.
+    pub datasheets_failed: Vec<String>,
+}
+
+impl Shortfall {
+    /// The cells skipped (of `cells_given`) and the failed jobs among `outcomes`.
+    pub fn new(cells_given: usize, cells_skipped: Vec<String>, outcomes: &[JobOutcome]) -> Shortfall {
+        Shortfall {
+            cells_given,
+            cells_skipped,
+            jobs_run: outcomes.len(),
+            jobs_failed: outcomes
+                .iter()
+                .filter(|o| o.result.is_err())
+                .map(|o| format!("{} {}", o.cell, o.corner.name()))
+                .collect(),
+            datasheets_failed: Vec::new(),
+        }
+    }
+
+    /// Ok when nothing is missing; otherwise the error the command ends with: what failed,
+    /// and that the `written` files (each printed as `wrote <path>`) are left as they are.
+    pub fn verdict(&self, written: &[PathBuf]) -> Result<()> {
+        let what = [
+            (&self.cells_skipped, format!("{} of {} cells could not be built and extracted", self.cells_skipped.len(), self.cells_given)),
+            (&self.jobs_failed, format!("{} of {} jobs failed", self.jobs_failed.len(), self.jobs_run)),
+            (&self.datasheets_failed, format!("{} datasheets could not be written", self.datasheets_failed.len())),
+        ];
+        let parts: Vec<String> = what
+            .iter()
+            .filter(|(names, _)| !names.is_empty())
+            .map(|(names, count)| format!("{count} ({})", names.join(", ")))
+            .collect();
+        if parts.is_empty() {
+            return Ok(());
+        }
+        let files = match written.len() {
+            0 => "no file was written".to_string(),
+            n => format!("the {n} files written (the `wrote` lines above) are left as they are"),
+        };
+        bail!("characterize: INCOMPLETE: {}; see the notices above; {files}", parts.join("; "))
+    }
+}
+
+/// The `characterize` command. Exits with an error ([`Shortfall::verdict`]) when a cell, a job
+/// or a datasheet failed, after writing what did not.
 pub fn run_command(args: &CharacterizeArgs) -> Result<()> {
     let start = Instant::now();
     let corners = selected_corners(args)?;
     if args.cells.is_empty() {
         bail!("no cells given");
     }
-    let cells = prepare_cells(&args.cells, &args.build, true)?;
+    let (cells, skipped) = prepare_or_skip(&args.cells, &args.build, true)?;
     if cells.is_empty() {
-        bail!(
-            "none of the {} cells could be built and extracted",
-            args.cells.len()
-        );
+        return Shortfall::new(args.cells.len(), skipped, &[]).verdict(&[]);
     }
     let prep_s = start.elapsed().as_secs_f64();
     eprintln!(
@@ -283,16 +350,18 @@ pub fn run_command(args: &CharacterizeArgs) -> Result<()> {
     let options = production_options(&args.build, args.quick);
     let mut done = characterize_cells(&cells, &corners, &options)?;
     eprintln!("{}", totals(&done.outcomes));
+    let mut shortfall = Shortfall::new(args.cells.len(), skipped, &done.outcomes);
     // A job that fails leaves its cell out of that corner's library only, with a notice.
-    let failed: Vec<String> = done.outcomes.iter().filter(|o| o.result.is_err()).map(|o| o.summary()).collect();
-    for why in &failed {
-        eprintln!("notice: {why}; that cell keeps no Liberty file at that corner");
+    for o in done.outcomes.iter().filter(|o| o.result.is_err()) {
+        eprintln!("notice: {}; that cell keeps no Liberty file at that corner", o.summary());
     }
     done.outcomes.retain(|o| o.result.is_ok());
     if done.outcomes.is_empty() {
-        bail!("no job succeeded");
+        shortfall.verdict(&[])?;
+        bail!("no job ran");
     }
-    for path in write_outputs(args.out.as_deref(), &cells, &corners, &done)? {
+    let mut written = write_outputs(args.out.as_deref(), &cells, &corners, &done)?;
+    for path in &written {
         println!("wrote {}", path.display());
     }
     if !args.no_datasheets {
@@ -302,13 +371,16 @@ pub fn run_command(args: &CharacterizeArgs) -> Result<()> {
                 continue;
             }
             match super::datasheet::write(c, &dir) {
-                Ok(path) => println!("wrote {}", path.display()),
-                Err(e) => eprintln!("notice: no datasheet for {}: {e:#}", c.view.short),
+                Ok(path) => {
+                    println!("wrote {}", path.display());
+                    written.push(path);
+                }
+                Err(e) => {
+                    eprintln!("notice: no datasheet for {}: {e:#}", c.view.short);
+                    shortfall.datasheets_failed.push(c.view.short.clone());
+                }
             }
         }
-    }
-    if !failed.is_empty() {
-        eprintln!("characterize: INCOMPLETE: {} jobs failed (see the notices above)", failed.len());
     }
     eprintln!(
         "characterize: {:.1} s total ({:.1} s build and extraction, {:.1} s ngspice phase)",
@@ -316,5 +388,50 @@ pub fn run_command(args: &CharacterizeArgs) -> Result<()> {
         prep_s,
         done.seconds
     );
-    Ok(())
+    shortfall.verdict(&written)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::charz::corner::Process;
+
+    fn failed(cell: &str, corner: Corner) -> JobOutcome {
+        JobOutcome { cell: cell.into(), corner, seconds: 0.5, result: Err(anyhow::anyhow!("ngspice exited with status 1")) }
+    }
+
+    #[test]
+    fn a_run_with_nothing_missing_passes() {
+        assert!(Shortfall::new(2, Vec::new(), &[]).verdict(&[PathBuf::from("a.lib")]).is_ok());
+    }
+
+    #[test]
+    fn a_failed_job_fails_the_run_naming_cell_and_corner_and_the_files_left() {
+        let tt = Corner::typical();
+        let ss = Corner::new(Process::Ss, 125.0);
+        let outcomes = [failed("gatelabs__tg_1", ss)];
+        let mut shortfall = Shortfall::new(1, Vec::new(), &outcomes);
+        // As if two more jobs had run and succeeded (an Ok outcome needs a whole characterization).
+        shortfall.jobs_run += 2;
+        let written = [PathBuf::from("cells/tg_1/tg_1__tt_027C_1v80.lib"), PathBuf::from("cells/tg_1/tg_1__ff_027C_1v95.lib")];
+        let e = format!("{:#}", shortfall.verdict(&written).unwrap_err());
+        assert!(e.starts_with("characterize: INCOMPLETE: 1 of 3 jobs failed (gatelabs__tg_1 ss_125C_1v60)"), "{e}");
+        assert!(e.contains("the 2 files written (the `wrote` lines above) are left as they are"), "{e}");
+        assert!(!e.contains("cells could not"), "{e}");
+        // Two failures, in the order the jobs ran, and nothing written.
+        let outcomes = [failed("gatelabs__tg_1", ss), failed("gatelabs__ha_1", tt)];
+        let e = format!("{:#}", Shortfall::new(2, Vec::new(), &outcomes).verdict(&[]).unwrap_err());
+        assert!(e.contains("2 of 2 jobs failed (gatelabs__tg_1 ss_125C_1v60, gatelabs__ha_1 tt_027C_1v80)"), "{e}");
+        assert!(e.ends_with("no file was written"), "{e}");
+    }
+
+    #[test]
+    fn a_skipped_cell_or_datasheet_fails_the_run() {
+        let e = format!("{:#}", Shortfall::new(3, vec!["cells/bad".into()], &[]).verdict(&[PathBuf::from("x.lib")]).unwrap_err());
+        assert!(e.contains("INCOMPLETE: 1 of 3 cells could not be built and extracted (cells/bad)"), "{e}");
+        assert!(!e.contains("jobs failed"), "{e}");
+        let shortfall = Shortfall { datasheets_failed: vec!["fa16_1".into()], ..Shortfall::new(1, Vec::new(), &[]) };
+        let e = format!("{:#}", shortfall.verdict(&[]).unwrap_err());
+        assert!(e.contains("INCOMPLETE: 1 datasheets could not be written (fa16_1)"), "{e}");
+    }
 }

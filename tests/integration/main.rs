@@ -10,6 +10,7 @@ mod blocks_chains;
 mod blocks_common;
 mod build_cli;
 mod charz_cells;
+mod charz_incomplete;
 mod charz_inv;
 mod charz_shifter_vddl;
 mod charz_support;

@@ -208,6 +208,9 @@ input vector (or every ordered pair) rather than a sample.
   (`when`/`sdf_cond`) beside the worst-case default arcs and limits derived at 98 % of
   max_transition (docs/liberty.md; the cost of characterization in docs/bench/charz.md). `make temps`
   regenerates all nine corners; `make temps CELLS=<cell>` rewrites only that cell's files.
+  When a cell does not build or a job fails, it writes the rest and then exits non-zero with
+  `characterize: INCOMPLETE: ...` (how many failed, which cell at which corner; the files it
+  wrote are left as they are, a failed job's cell keeps no file at that corner).
   A level shifter (lsup_1, lsup_2, lsiso_1, lsdn_1) has one file per corner and VDDL instead,
   `<cell>__<corner>_vddl<volts>.lib` (VDDL 1.0-1.8 V in 0.2 V steps, never above the corner's
   VPWR). `make libs` merges them into one library per corner, `build/lib/gatelabs__<corner>.lib`

@@ -39,7 +39,10 @@ library of ours has (units, thresholds, the corner's operating conditions and vo
 plus VDDL for a cell with that supply, and the table templates of its size), then the
 one cell group. `gatelabs characterize cells/<cell> --all-corners` (or
 `make temps CELLS=<cell>`) rewrites only that cell's files, so work on different cells
-never edits the same file.
+never edits the same file. A cell that does not build, a job that fails or a datasheet that
+cannot be written makes the command exit non-zero (`characterize: INCOMPLETE: ...`, naming
+each cell and corner) after it has written the rest; those files are left as they are, and a
+failed job's cell keeps no file at that corner.
 
 Tools that want all cells at a corner (OpenROAD and OpenSTA in the blocks, the tests)
 read `build/lib/gatelabs__<corner>.lib` (with level shifters, the library of their VDDL, below), made by `make libs` (`gatelabs liberty-merge
