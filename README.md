@@ -17,7 +17,7 @@ installs them when missing and links them into `build/toolchain/bin`, ahead of `
 neither rustup nor anything under `$HOME` is needed: `HOME=$(mktemp -d) make all` works on a
 fresh clone.
 
-Run the tests (what CI runs through `.ci/run`):
+Run the tests (what CI runs through `.ci/run`, which sets `CI=true` itself):
 
     make test
 
