@@ -6,8 +6,8 @@
 //! whole flow: routing, pin landings, and the independent checker), mean wirelength and
 //! vias of the routed orders, and the time per order against the maze router's.
 //!
-//! Run with `cargo bench --bench route_orders` (RAYON_NUM_THREADS caps the threads;
-//! sampling knobs in `main`).
+//! Run with `cargo bench --bench route_orders` (RAYON_NUM_THREADS caps the threads); no
+//! variable narrows it to some labs or samples the orders.
 
 use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -113,15 +113,8 @@ fn run(skeleton: &Layout, router: RouterKind, orders: &[Vec<String>]) -> Tally {
 }
 
 fn main() {
-    // A quick run may sample: ROUTE_ORDERS_STRIDE=n routes every n-th order, and
-    // ROUTE_ORDERS_PEER_STRIDE=m every m-th of those with the peers, which fail slowly
-    // (every landing retry). Both default to 1: all orders.
-    let stride = |name: &str| std::env::var(name).map_or(1, |v| v.parse::<usize>().expect("a whole number"));
-    let (all_stride, peer_stride) = (stride("ROUTE_ORDERS_STRIDE"), stride("ROUTE_ORDERS_PEER_STRIDE"));
-    // ROUTE_ORDERS_LABS=a,b limits the run to those labs (default: every lab).
-    let only: Option<Vec<String>> = std::env::var("ROUTE_ORDERS_LABS")
-        .ok()
-        .map(|v| v.split(',').map(str::to_string).collect());
+    // Every lab, every order (the sample above 8 nets is fixed), every router: no variable
+    // samples or narrows the run.
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("labs");
     let mut labs: Vec<_> = std::fs::read_dir(&root).unwrap().map(|e| e.unwrap().path()).collect();
     labs.sort();
@@ -133,26 +126,20 @@ fn main() {
         if !dir.join("lab.toml").exists() {
             continue;
         }
-        if only.as_ref().is_some_and(|labs| !labs.contains(&lab)) {
-            continue;
-        }
         let cell = symbolic::read(&sym).unwrap_or_else(|e| panic!("{e}"));
         let skeleton = layout::generate(&cell).unwrap_or_else(|e| panic!("{lab}: {e}"));
         let nets: Vec<String> = skeleton.terminals.keys().cloned().collect();
-        let orders: Vec<Vec<String>> = orders(&nets).into_iter().step_by(all_stride).collect();
+        let orders: Vec<Vec<String>> = orders(&nets);
         eprintln!("{lab}: {} nets, {} orders", nets.len(), orders.len());
         let tallies: Vec<(&str, Tally, usize)> = ROUTERS
             .iter()
             .map(|&(name, kind)| {
-                // The default router on every order; its peers on every `peer_stride`-th.
-                let step = if kind == RouterKind::Negotiated { 1 } else { peer_stride };
-                let sample: Vec<Vec<String>> = orders.iter().step_by(step).cloned().collect();
                 let t = Instant::now();
-                let tally = run(&skeleton, kind, &sample);
+                let tally = run(&skeleton, kind, &orders);
                 eprintln!(
                     "  {name}: {}/{} in {:.1} s; slowest order: {}",
                     tally.routed.load(Ordering::Relaxed),
-                    sample.len(),
+                    orders.len(),
                     t.elapsed().as_secs_f64(),
                     tally.worst.lock().unwrap().1.join(" ")
                 );
@@ -162,7 +149,7 @@ fn main() {
                         eprintln!("    not routed: order {}: {first}", order.join(" "));
                     }
                 }
-                (name, tally, sample.len())
+                (name, tally, orders.len())
             })
             .collect();
         let mean_nanos = |(_, t, n): &(&str, Tally, usize)| t.nanos.load(Ordering::Relaxed) as f64 / *n as f64;

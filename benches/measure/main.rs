@@ -10,9 +10,6 @@ mod grading;
 mod models;
 
 #[allow(dead_code)]
-#[path = "../../tests/integration/ci_scope.rs"]
-mod ci_scope;
-#[allow(dead_code)]
 #[path = "../../tests/integration/charz_support.rs"]
 mod charz_support;
 #[allow(dead_code)]

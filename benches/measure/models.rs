@@ -2,7 +2,7 @@
 //! set: device currents and the kit inverter (`model_devices`), and every characterization
 //! simulation of our cells (`model_cells`).
 use crate::model_probe::{largest_relative_difference, probe, probe_with, tmp};
-use crate::views_support::covered_cells;
+use crate::views_support::library_cells;
 use gatelabs::charz::corner::{Corner, Process};
 use gatelabs::charz::deck;
 use gatelabs::charz::procedures::{ArcTiming, Procedure};
@@ -46,7 +46,7 @@ pub fn measure_our_cells_in_both_sets() {
     let corners = corners();
     // Every arc simulation of our cells' characterization (7x7 grid, every state).
     let build = tmp("models_m/build");
-    let cells = prepare_cells(&covered_cells(), &build, false).unwrap();
+    let cells = prepare_cells(&library_cells(), &build, false).unwrap();
     println!("\n| Cell | Corner | delay ratio median (min-max) | transition ratio median (min-max) | simulations |");
     println!("|---|---|---|---|---|");
     for cell in &cells {

@@ -89,20 +89,12 @@ pub struct ReasonSpec {
     pub contains: String,
 }
 
-/// Every lab under labs/, or (outside CI) those `GRADE_CASES_LABS` names, comma-separated
-/// (a quick rerun after changing one). Panics naming any lab without grader cases.
+/// Every lab under labs/, sorted. Panics naming any lab without grader cases.
 pub fn case_labs() -> Vec<String> {
     let (labs, missing) = labs_and_cases(&lab::default_labs_dir(), &root().join("tests/cases"));
     assert!(missing.is_empty(), "labs without grader cases:\n{}", missing.join("\n"));
     assert!(!labs.is_empty(), "no lab under labs/");
-    match crate::ci_scope::narrowed_from_env("GRADE_CASES_LABS") {
-        Some(only) => {
-            let unknown: Vec<&String> = only.iter().filter(|l| !labs.contains(l)).collect();
-            assert!(unknown.is_empty(), "GRADE_CASES_LABS names no lab: {unknown:?}");
-            only
-        }
-        None => labs,
-    }
+    labs
 }
 
 /// The folders under `labs_dir`, sorted, and one line per lab without a `lab.toml` or

@@ -16,7 +16,6 @@ mod charz_shifter_vddl;
 mod charz_support;
 mod charz_worst_state;
 mod charz_units;
-mod ci_scope;
 mod ci_times;
 mod docs_format;
 mod docs_labs;

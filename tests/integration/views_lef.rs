@@ -8,7 +8,7 @@ use gatelabs::views::cell_name;
 use gatelabs::views::lef_check::{self, Box2};
 use std::path::{Path, PathBuf};
 use crate::views_support;
-use views_support::{covered_cells, root};
+use views_support::{library_cells, root};
 
 
 
@@ -28,16 +28,12 @@ fn built_gds(short: &str, test: &str) -> PathBuf {
 
 #[test]
 fn committed_lef_pins_lie_on_their_nets_in_the_gds() {
-    let cells = covered_cells();
+    let cells = library_cells();
     assert!(!cells.is_empty());
     for dir in cells {
         let short = dir.file_name().unwrap().to_string_lossy().into_owned();
         let gds = built_gds(&short, "committed");
-        let mut lef = dir.join(format!("{short}.lef"));
-        if !lef.is_file() {
-            // Only with GATELABS_VIEWS_CELLS: the LEF the builder writes.
-            lef = gds.with_extension("lef");
-        }
+        let lef = dir.join(format!("{short}.lef"));
         let check = lef_check::check(&lef, &gds, &cell_name(&short)).unwrap();
         println!(
             "{short}: {} pin rectangles checked, {} well rectangles skipped",
@@ -105,7 +101,7 @@ fn find_empty_li1_spot(gds: &Path, top: &str, width: i64, w: i64, h: i64) -> Opt
 #[test]
 fn every_cells_first_input_moved_off_its_shape_is_caught() {
     use rayon::prelude::*;
-    let cells = covered_cells();
+    let cells = library_cells();
     let problems: Vec<String> = cells
         .par_iter()
         .filter_map(|dir| {

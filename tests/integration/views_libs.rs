@@ -33,7 +33,7 @@ use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 use std::time::Instant;
 use crate::views_support;
-use views_support::{covered_cells, every_cell_library, library_cells, merged_lib_dir, merged_library_of, root};
+use views_support::{every_cell_library, library_cells, merged_lib_dir, merged_library_of, root};
 
 /// The merged per-corner libraries.
 fn lib_dir() -> PathBuf {
@@ -622,7 +622,7 @@ fn times_a_netlist_of_our_cells(library: &Path, dir: &Path) {
     let mut ports = Vec::new();
     let mut body = String::new();
     let mut checks = Vec::new();
-    for (k, dir_) in covered_cells().iter().enumerate() {
+    for (k, dir_) in library_cells().iter().enumerate() {
         let short = dir_.file_name().unwrap().to_string_lossy().into_owned();
         let name = format!("gatelabs__{short}");
         let cell = lib
@@ -966,7 +966,7 @@ fn opensta_picks_the_state_arc_under_case_analysis() {
     let dir = tmp("views_libs/sta_states");
     std::fs::create_dir_all(&dir).unwrap();
     let mut checked = 0;
-    for cell_dir in covered_cells() {
+    for cell_dir in library_cells() {
         let short = cell_dir.file_name().unwrap().to_string_lossy().into_owned();
         let name = format!("gatelabs__{short}");
         let cell = lib.cell.iter().find(|c| c.name == name).unwrap();

@@ -1,22 +1,12 @@
 //! Shared helpers for the views tests: which cells they cover. Every folder under cells/ is
 //! a cell and must hold its committed `.sym` and `.lef`; one that lacks either fails every
 //! views test instead of dropping out.
-use crate::ci_scope::narrowed_from_env;
 use gatelabs::views::cell::PreparedCell;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// Every cell folder under cells/, or (outside CI) those `GATELABS_VIEWS_CELLS` names,
-/// comma-separated; a named cell may still lack its committed `.lef`.
-pub fn covered_cells() -> Vec<PathBuf> {
-    match narrowed_from_env("GATELABS_VIEWS_CELLS") {
-        Some(names) => names.iter().map(|c| root().join("cells").join(c)).collect(),
-        None => library_cells(),
-    }
 }
 
 /// Every cell folder under cells/ (the cells `make` builds), sorted; panics naming any that
@@ -28,22 +18,21 @@ pub fn library_cells() -> Vec<PathBuf> {
     dirs
 }
 
-/// The covered cells built and extracted once per test binary, under `build`
+/// Every cell built and extracted once per test binary, under `build`
 /// (`<build>/cells/<cell>/`, `<build>/views/<cell>/extract/`).
 pub struct Prepared {
     pub build: PathBuf,
     pub cells: Vec<PreparedCell>,
 }
 
-/// Every covered cell built and extracted, once per test binary: views_libs characterizes this
+/// Every cell built and extracted, once per test binary: views_libs characterizes this
 /// extraction and signoff_lvs_cells runs each cell's sign-off LVS on it.
 pub fn prepared() -> &'static Prepared {
     static P: OnceLock<Prepared> = OnceLock::new();
     P.get_or_init(|| {
         let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("views_prepared");
         let _ = std::fs::remove_dir_all(&build);
-        let dirs = covered_cells();
-        assert!(!dirs.is_empty(), "no cell covered");
+        let dirs = library_cells();
         let cells = gatelabs::views::library::prepare_cells(&dirs, &build, false)
             .unwrap_or_else(|e| panic!("building and extracting the cells: {e:#}"));
         assert_eq!(cells.len(), dirs.len(), "a cell was dropped while preparing");

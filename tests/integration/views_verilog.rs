@@ -11,7 +11,7 @@ use gatelabs::charz::{CellSpec, OutputSpec, SupplyPins};
 use gatelabs::views::cell::CellView;
 use std::path::PathBuf;
 use crate::views_support;
-use views_support::{covered_cells, root};
+use views_support::{library_cells, root};
 
 
 
@@ -20,7 +20,7 @@ fn verilog_models_match_the_liberty_functions_on_every_vector() {
     let work = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("views_verilog");
     let library = views_support::every_cell_library(&Corner::typical());
     let lib = Group::parse(&std::fs::read_to_string(&library).unwrap()).unwrap();
-    for dir in covered_cells() {
+    for dir in library_cells() {
         let view = CellView::load(&dir, &work).unwrap();
         let cell = lib
             .named("cell", &view.name)

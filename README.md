@@ -22,10 +22,8 @@ Run the tests (what CI runs through `.ci/run`, which sets `CI=true` itself):
     make test
 
 It ends by printing `docs/unmet.md`, the one list of goals not yet met, each with its measured
-value (a test fails when a document states a miss the list lacks). For a quick local rerun,
-`GATELABS_VIEWS_CELLS=<cell>,...` narrows the views tests and `GRADE_CASES_LABS=<lab>,...` the
-grader cases; under `CI=true` a test that sees either fails instead
-(`tests/integration/ci_scope.rs`). Every folder under `cells/` must hold its committed `.sym`
+value (a test fails when a document states a miss the list lacks). No environment variable
+narrows what the tests or benches cover. Every folder under `cells/` must hold its committed `.sym`
 and `.lef`, and every lab under `labs/` its grader cases in `tests/cases/<lab>/cases.toml`:
 one that lacks them fails the suite.
 Among the checks: every cell's netgen LVS against its hand-written CDL, and copies of that CDL

@@ -55,7 +55,12 @@ leaves a pin unreachable and the cell is routed again with landings reserved.
 
 ## Every net order of the lab skeletons
 
-`cargo bench --bench route_orders` (source: `benches/route_orders.rs`; `ROUTE_ORDERS_LABS=a,b` limits it to some labs, and it prints each router's slowest order). For each lab's
+`cargo bench --bench route_orders` (source: `benches/route_orders.rs`; it prints each router's slowest order). No
+variable narrows it any more (issue 39): it routes every lab's orders with every router. The runs recorded below
+are quoted as they were made, some with the variables the bench then read, now removed: `ROUTE_ORDERS_LABS`
+(some labs only), `ROUTE_ORDERS_STRIDE` (every n-th order) and `ROUTE_ORDERS_PEER_STRIDE` (the maze and track
+routers on every m-th of those); likewise `GRADE_CASES_LABS`, which narrowed the grader cases to some labs.
+For each lab's
 skeleton placement (then `labs/<lab>/skeleton.sym`; since issue 23 the skeletons leave the
 placement to the student and the bench reads the same placements from the reference
 `cells/<lab>/<lab>.sym`, every later lab included automatically) it
@@ -64,8 +69,8 @@ at default costs) through the whole script flow: routing, pin-landing retries, a
 independent legality checker (`route::check`), which every result must pass before it
 counts as legal. All orders up to 8 nets (5000 fixed random ones beyond). The negotiated
 router (the default) ran every order; its peers every 13th of them
-(`ROUTE_ORDERS_PEER_STRIDE=13`, to fit the run in the time available; the bench's
-default is every order for every router). Three threads, on a VM shared with other jobs
+(`ROUTE_ORDERS_PEER_STRIDE=13`, to fit the run in the time available; the bench now
+always runs every order for every router). Three threads, on a VM shared with other jobs
 (load average about 14 on 8 cores), so absolute times are inflated; "time vs maze" is
 the mean time per order against the maze router's in the same run.
 
