@@ -20,6 +20,7 @@ mod ci_times;
 mod docs_format;
 mod docs_labs;
 mod docs_unmet;
+mod env_reads;
 mod faults_list;
 mod foundation;
 mod gds_edit;

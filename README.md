@@ -23,7 +23,10 @@ Run the tests (what CI runs through `.ci/run`, which sets `CI=true` itself):
 
 It ends by printing `docs/unmet.md`, the one list of goals not yet met, each with its measured
 value (a test fails when a document states a miss the list lacks). No environment variable
-narrows what the tests or benches cover. Every folder under `cells/` must hold its committed `.sym`
+narrows what the tests or benches cover: a test reads every `.rs` file of `tests/`, `benches/`,
+`src/`, `examples/` and `crates/` and fails, naming file and line, on a read of any variable
+but `PATH`, `PDK_ROOT`, `HOME`, `GATELABS_PYTHON` and cargo's `CARGO_*`
+(`tests/integration/env_reads.rs`). Every folder under `cells/` must hold its committed `.sym`
 and `.lef`, and every lab under `labs/` its grader cases in `tests/cases/<lab>/cases.toml`:
 one that lacks them fails the suite.
 Among the checks: every cell's netgen LVS against its hand-written CDL, and copies of that CDL
