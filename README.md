@@ -17,15 +17,16 @@ installs them when missing and links them into `build/toolchain/bin`, ahead of `
 neither rustup nor anything under `$HOME` is needed: `HOME=$(mktemp -d) make all` works on a
 fresh clone.
 
-Run the tests (what CI runs through `.ci/run`):
+Run the tests (what CI runs through `.ci/run`, which sets `CI=true` itself):
 
     make test
 
 It ends by printing `docs/unmet.md`, the one list of goals not yet met, each with its measured
-value (a test fails when a document states a miss the list lacks). For a quick local rerun,
-`GATELABS_VIEWS_CELLS=<cell>,...` narrows the views tests and `GRADE_CASES_LABS=<lab>,...` the
-grader cases; under `CI=true` a test that sees either fails instead
-(`tests/integration/ci_scope.rs`). Every folder under `cells/` must hold its committed `.sym`
+value (a test fails when a document states a miss the list lacks). No environment variable
+narrows what the tests or benches cover: a test reads every `.rs` file of `tests/`, `benches/`,
+`src/`, `examples/` and `crates/` and fails, naming file and line, on a read of any variable
+but `PATH`, `PDK_ROOT`, `HOME`, `GATELABS_PYTHON` and cargo's `CARGO_*`
+(`tests/integration/env_reads.rs`). Every folder under `cells/` must hold its committed `.sym`
 and `.lef`, and every lab under `labs/` its grader cases in `tests/cases/<lab>/cases.toml`:
 one that lacks them fails the suite.
 Among the checks: every cell's netgen LVS against its hand-written CDL, and copies of that CDL
@@ -208,6 +209,9 @@ input vector (or every ordered pair) rather than a sample.
   (`when`/`sdf_cond`) beside the worst-case default arcs and limits derived at 98 % of
   max_transition (docs/liberty.md; the cost of characterization in docs/bench/charz.md). `make temps`
   regenerates all nine corners; `make temps CELLS=<cell>` rewrites only that cell's files.
+  When a cell does not build or a job fails, it writes the rest and then exits non-zero with
+  `characterize: INCOMPLETE: ...` (how many failed, which cell at which corner; the files it
+  wrote are left as they are, a failed job's cell keeps no file at that corner).
   A level shifter (lsup_1, lsup_2, lsiso_1, lsdn_1) has one file per corner and VDDL instead,
   `<cell>__<corner>_vddl<volts>.lib` (VDDL 1.0-1.8 V in 0.2 V steps, never above the corner's
   VPWR). `make libs` merges them into one library per corner, `build/lib/gatelabs__<corner>.lib`
