@@ -37,7 +37,7 @@ fn read(path: &Path) -> Result<Deliverables, String> {
 
 /// The numbered items of the specification's text: `N.M` at a line's start or after `. `
 /// (section 7 puts several on one line), in sections 1 to 10.
-fn spec_items(text: &str) -> Vec<String> {
+pub(crate) fn spec_items(text: &str) -> Vec<String> {
     let mut items = Vec::new();
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
@@ -121,7 +121,7 @@ fn problems(list: &Deliverables, spec: &str, unmet: &str) -> Vec<String> {
     problems
 }
 
-fn spec() -> String {
+pub(crate) fn spec() -> String {
     let path = root().join("../shared/specification.md");
     std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()))
 }

@@ -463,11 +463,11 @@ fn transitions_are_read_at_the_last_edge() {
 }
 
 /// An output's max_capacitance at a corner under this share of its median over the nine corners
-/// is an artefact of how the limit is derived, not the cell's drive: the slowest corner
-/// (ss -40 C) drives about half of the median (0.50-0.55 for every output whose limit comes from
-/// its own drive, in the committed files of 2026-12-18), so a quarter leaves a factor of two for
-/// the drive to fall further.
-const MAX_CAPACITANCE_SHARE_OF_MEDIAN: f64 = 0.25;
+/// is an artefact of how the limit is derived, not the cell's drive (docs/spec.toml
+/// `max_capacitance_same_order`, which gives the value and its reason).
+fn max_capacitance_share_of_median() -> f64 {
+    crate::docs_limits::spec_value("max_capacitance_same_order")
+}
 
 /// Rows of docs/unmet.md whose goal names `cell` `output` max_capacitance: the listed misses.
 fn listed_max_capacitance_misses() -> Vec<String> {
@@ -476,9 +476,10 @@ fn listed_max_capacitance_misses() -> Vec<String> {
 }
 
 /// (cell, output, corner, value, median) of every output whose max_capacitance at a corner is
-/// under [`MAX_CAPACITANCE_SHARE_OF_MEDIAN`] of its median over the corners, from `libraries`:
+/// under [`max_capacitance_share_of_median`] of its median over the corners, from `libraries`:
 /// (cell, corner, Liberty text).
 fn max_capacitance_outliers(libraries: &[(String, String, String)]) -> Vec<(String, String, String, f64, f64)> {
+    let share = max_capacitance_share_of_median();
     let mut by_output: BTreeMap<(String, String), Vec<(String, f64)>> = BTreeMap::new();
     for (cell, corner, text) in libraries {
         let lib = Group::parse(text).unwrap_or_else(|e| panic!("{cell} {corner}: {e:#}"));
@@ -496,7 +497,7 @@ fn max_capacitance_outliers(libraries: &[(String, String, String)]) -> Vec<(Stri
         let n = sorted.len();
         let median = if n % 2 == 1 { sorted[n / 2] } else { 0.5 * (sorted[n / 2 - 1] + sorted[n / 2]) };
         for (corner, value) in values {
-            if value < MAX_CAPACITANCE_SHARE_OF_MEDIAN * median {
+            if value < share * median {
                 out.push((cell.clone(), output.clone(), corner, value, median));
             }
         }
@@ -524,7 +525,7 @@ fn every_outputs_max_capacitance_is_of_the_same_order_at_every_corner() {
         let row = listed.iter().find(|r| r.contains(&format!("| {cell} {output} max_capacitance")) && r.contains(corner.as_str()));
         match row {
             Some(_) => println!("listed miss: {cell} {output} max_capacitance {value} pF at {corner}, median {median} pF"),
-            None => problems.push(format!("{cell} {output} max_capacitance {value} pF at {corner} is under {MAX_CAPACITANCE_SHARE_OF_MEDIAN} of its median {median} pF over the nine corners, and docs/unmet.md has no row for it")),
+            None => problems.push(format!("{cell} {output} max_capacitance {value} pF at {corner} is under {} of its median {median} pF over the nine corners, and docs/unmet.md has no row for it", max_capacitance_share_of_median())),
         }
     }
     // A row of the list whose miss is gone is stale.

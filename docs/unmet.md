@@ -7,6 +7,10 @@ goal `(missed: <goal>)`, and this list lacks it; a bench statement of a miss ("m
 met", "FAIL", ...) must carry that mark, or `(met since ...)` once a later change met it.
 No release is cut while a row stands here.
 
+Each goal ends with the source of its limit: "(specification, section N.N)", an item of the
+product's specification, or "(docs/spec.toml `<id>`)", a value the project set where the
+specification leaves it open, given there with its reason (`tests/integration/docs_limits.rs`).
+
 | goal | measured | where | why |
 |---|---|---|---|
 | fa16_1 PDP <= 0.6 x kit fa_1 (docs/spec.toml `fa16_1_pdp`) | on the total (cell supply + input pins): 2.253 fJ = 0.92 x fa_1's 2.450 fJ; supply only 0.9771 fJ = 0.83 x fa_1's 1.178 fJ (tt 1.8 V 27 C; `make adders` at 04e9b3b, 2026-12-18) | docs/m2.md, docs/m2/sweep.csv, docs/bench/routers.md | the TG carry and the H/HN inverters cost energy the 16-device cell of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)" (section 3) does not show (docs/m2_cells.md, "fa16_1 PDP"); counting the inputs widens the gap, fa16_1's drawing 2.667 uW against fa_1's 2.279 uW |
@@ -16,7 +20,7 @@ No release is cut while a row stands here.
 | xnx8_1 <= 7 sites (docs/spec.toml `sites`) | 9 sites | docs/m2_cells.md | the nine-device netlist's n graph has two components: 9 sites at least |
 | xnx2_1 shared-tail variant in 12 sites or fewer (docs/spec.toml `xnx2_1_shared_tail`) | does not route: no placement of 256 routes, and an exact check of the routing grid finds no wiring for the three closest; 14 sites stays | tests/cases/xnx2_1/shared_tail_12/README.md, docs/bench/routers.md | one li1 track each side of the gate-contact row, and both the P/Q and X/XN pairs must cross within the same five columns |
 | every cell correct at every adder-sweep point (specification, section 5.3) | 15 of 221 points FAIL: every cell (kit cells too) at tt -40 C 1.0 V, cplsum_1 also at tt -40 C 1.2 V and tt 27 C 1.0 V | docs/m2.md | low supply and cold: pass outputs and the kit's own cells do not settle within the 10 ns slot |
-| OpenSTA within 10 % of the chains' simulated CIN -> COUT (docs/spec.toml `sta_vs_simulation`) | 48-54 % under the simulated rise of fa16_1's TG carry chain (with the Liberty of the R+C extraction, blocks-refresh of 2026-12-18) | docs/m2_chains.md | per-arc Liberty cannot see eight transmission gates in series as one RC line; the lab sheet says to buffer every 4 bits |
+| OpenSTA within 10 % of the chains' simulated CIN -> COUT (docs/spec.toml `sta_vs_simulation`) | fa16_1's TG carry chain: OpenSTA 48-54 % under the simulated rise and 28-32 % under the simulated fall, at 4 and 8 bits, tt and ss (with the Liberty of the R+C extraction, `make blocks-refresh` of 2026-12-18) | docs/m2_chains.md | per-arc Liberty cannot see eight transmission gates in series as one RC line; the lab sheet says to buffer every 4 bits |
 | every M3 LEF with the VDDL met2 strip (specification, section 2.5) | isolo_1 and isohi_1 have none | cells/isolo_1/isolo_1.lef, cells/isohi_1/isohi_1.lef | they work in one domain (VPWR) and draw no VDDL |
 | cplsum_1 S max_capacitance of the same order at every corner (docs/spec.toml `max_capacitance_same_order`) | 0.0113 pF at ss_n40C_1v60, 0.20 of its median 0.0558 pF over the nine corners | cells/cplsum_1/cplsum_1__ss_n40C_1v60.lib, docs/liberty.md | not studied further: at ss the output's transition reaches the 1.47 ns the limits are derived at with small loads already (its own drive at the slow corner, or an input capped to a small max_transition: fa16_1's CIN at 0.010 ns at ss -40 C) |
 | fa16_1 SUM max_capacitance of the same order at every corner (docs/spec.toml `max_capacitance_same_order`) | 0.0030 pF at ss_n40C_1v60 and 0.0083 pF at ss_027C_1v60, 0.08 and 0.22 of its median 0.0373 pF | cells/fa16_1/fa16_1__ss_n40C_1v60.lib, docs/liberty.md | not studied further: at ss the output's transition reaches the 1.47 ns the limits are derived at with small loads already (its own drive at the slow corner, or an input capped to a small max_transition: fa16_1's CIN at 0.010 ns at ss -40 C) |

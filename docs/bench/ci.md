@@ -170,7 +170,7 @@ characterization: 1788 transients at each corner for fa28_1 (6 arcs, 18 sensitiz
 | level shifters per VDDL (issue 25 item 2; docs/liberty.md): each shifter regenerated at tt_027C_1v80 and ss_125C_1v60 at every VDDL there (9 jobs a shifter instead of 2: 28 more), one arc per shifter and VDDL re-simulated at tt, every committed .lib file (276, was 144) and every merged library (51, was 9) read by sta, openroad and liberty-db, a garbled copy read, a netlist timed at five VDDL, OpenSTA's power at five VDDL; `charz_shifter_vddl` (2 tests) | `views_libs::` 488.7 s wall, 933 CPU s (14 tests) against 435.5 s, 836 CPU s (10 tests) before: 53 s and 97 CPU s more; `charz_shifter_vddl::` 11.1 s | `/usr/bin/time -v taskset -c 4,5 cargo test --release --test integration views_libs::` on f0039af (2026-12-18 04:04 UTC, load 9-10 on 8 cores) and on the tree of 136f0f8 with its libraries (04:22 UTC, load 6-7) |
 | the adder bench's input energy (issue 25 item 4; docs/m2.md): every bench deck carries a reference copy of its driver chains; `adders` holds tgmaj_1 at tt 1.8 V 27 C and the new columns to the committed sweep; `adders_energy` re-measures tgmaj_1 and fa16_1 on a deck of its own | one more bench run (tgmaj_1, 9 s), two independent decks (tgmaj_1 8 s, fa16_1 14 s), and the two more inverters per input in each of the module's nine bench runs (fa_1's deck 23.2 -> 26.4 s, fa16_1's 13.0 -> 13.5 s, each alone on one core, two runs each) | about 45 CPU s by its parts, some 23 s of the stage's wall time on two cores. The modules whole: `adders` before, 92.7-98.7 s wall and 141-152 CPU s (four runs); `adders` and `adders_energy` after, 92.9-118.4 s wall and 178-220 CPU s (three runs); 6-8 of the machine's 8 cores were busy with other work, so these spread wide | `/usr/bin/time taskset -c 2,3 cargo test -q --release --test integration adders -- --test-threads=2` with the bench at 04e9b3b and the tests as 9ea1816 commits them, against `adders::` at f0039af, 2026-12-18 04:40-05:15 UTC |
 
-## Targets (issue 24 item 5), measured in ci6 at 59a51df
+## Targets (docs/spec.toml `ci_minutes`, `ci_per_row_cell`, `ci_per_full_adder`), measured in ci6 at 59a51df
 
 | target | measured | |
 |---|---:|---|
