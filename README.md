@@ -21,8 +21,8 @@ Run the tests (what CI runs through `.ci/run`, which sets `CI=true` itself):
 
     make test
 
-It ends by printing `docs/unmet.md`, the one list of goals not yet met, each with its measured
-value (a test fails when a document states a miss the list lacks). No environment variable
+It ends by printing `docs/unmet.md`, the one list of the goals the product falls short of, each with
+its measured value (a test fails when a document states a shortfall the list lacks: `docs_unmet`). No environment variable
 narrows what the tests or benches cover: a test reads every `.rs` file of `tests/`, `benches/`,
 `src/`, `examples/` and `crates/` and fails, naming file and line, on a read of any variable
 but `PATH`, `PDK_ROOT`, `HOME`, `GATELABS_PYTHON` and cargo's `CARGO_*`
@@ -62,7 +62,8 @@ With the Liberty characterized on the R+C extraction, the level shifters at each
 adder bench's input energy, the same command on a fresh clone of 136cdc0 (2026-12-18
 06:04-06:51 UTC) passed in 2805 s (47 min): set-up 240 s, build 393 s, unit tests 2 s (202),
 integration tests 1726 s (169, none ignored), cells 6 s, block flows 438 s (docs/bench/ci.md,
-ci11). Issue 24's 30-minute target is not met (docs/unmet.md).
+ci11). The 30-minute target (docs/spec.toml `ci_minutes`) is not met (docs/unmet.md)
+(missed: CI run within 30 minutes on two cores).
 
 Other targets: `make cells` (views into `build/cells/<cell>/`), `make check` (sign-off),
 `make bench` (router benchmarks: grid growth, cost knobs, every net order of the labs), `make measure M=<name>` (one

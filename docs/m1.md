@@ -97,7 +97,8 @@ cell out: with CIN falling and H = 0, S took about 3 ns or never fell below 20 %
   - Every case still took 1.3-2.1 ns at ss 27 C with 10 fF, and failed or took about 3 ns at
     ss -40 C.
   - A long L (0.5 um) on the hvt output pfet even raised the inverter threshold.
-  - LVT pass nfets are not drawn by the generator yet.
+  - LVT pass nfets could not be drawn by the generator then (met since c73077a: `strip n.lvt`,
+    docs/m2_cells.md, "Generator capabilities added for M2").
 - **New cell**: PN = H ? CIN : !CIN, driven rail to rail by both branches, then S = !PN from the output
   inverter (unchanged). This keeps the CPL-sum structure of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)", sections 2 and 3
   (CPL style; Proposed full adder): a select by H/HN between CIN and its

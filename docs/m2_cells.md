@@ -1,8 +1,8 @@
-# M2 adder cells: area, generator capabilities, misses
+# M2 adder cells: area and generator capabilities
 
 ## Cells
 
-Area against the issue's goals (the kit's sites for the same function), from the committed
+Area against the project's site goals (docs/spec.toml `sites`: the kit's sites for the same function), from the committed
 LEF; delays are the worst `cell_rise` / `cell_fall` at the datasheet point (input slew
 0.122 ns, load 9.52 fF) from a characterization of these cells at tt 27 C 1.80 V and
 ss 125 C 1.60 V on the extracted netlist with parasitic C. Every delivered cell signs off
@@ -14,21 +14,21 @@ checked at ss -40 C.
 
 | cell | devices | sites | goal | worst delay tt / ss (ns) | swing |
 |---|---|---|---|---|---|
-| xnx8_1 | 9 | 9 | <= 7 (missed, see below) | 0.35 / 0.50 (A->XN rise / B->X rise; 0.36 / 0.51 with the maze routing, 0.35 / 0.92 before the ss -40 C fix) | full at both corners |
-| ha_1 | 12 | 11 | <= 10 (missed: the 10-site redraw below was not taken) | 0.34 / 0.51 (A->SUM fall; 0.35 / 0.51 with the earlier maze routing) | full at both corners |
+| xnx8_1 | 9 | 9 | <= 7 (missed: xnx8_1 <= 7 sites), see below | 0.35 / 0.50 (A->XN rise / B->X rise; 0.36 / 0.51 with the maze routing, 0.35 / 0.92 before the ss -40 C fix) | full at both corners |
+| ha_1 | 12 | 11 | <= 10 (missed: ha_1 <= 10 sites); the 10-site redraw below was not taken | 0.34 / 0.51 (A->SUM fall; 0.35 / 0.51 with the earlier maze routing) | full at both corners |
 | cplsum_1 | 7 (4 lvt) | 11 | - (7 as the TG version) | 0.38 / 0.75 (CIN->S rise / fall; were 0.40 / 0.82) | full at both corners |
 | fa16_1 | 18 (15 + the A.B stack on H + a second finger of the H inverter's pfet) | 16 | <= 16 | 0.67 / 0.97 (A->SUM rise; 0.70 / 1.03 before the 0.68 um pfet stack); characterizes at all nine corners (see "fa16_1 at ss -40 C" below) | full at tt 27 C and ss 125 C (grader sim) |
-| fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 (missed, see "Routing the full adders, and the misses") | characterized at all nine corners (`cells/fa28_1/fa28_1.md`) | full at both corners (grader sim) |
+| fa28_1 | 28 (COUT inverter in two fingers) | 17 | <= 16 (missed: fa28_1 worst delay within 5 % of kit fa_1 at no more area), see "Routing the full adders, and their widths" | characterized at all nine corners (`cells/fa28_1/fa28_1.md`) | full at both corners (grader sim) |
 | fa28_2 | 28 (both inverters in two fingers) | 18 | <= 18 | characterized at all nine corners (`cells/fa28_2/fa28_2.md`) | full at both corners (grader sim) |
 
 **xnx8_1** makes XN from A and B alone: two pass nfets (B passes A, A passes B) for its 0s,
 a pfet stack A.B for its 1 at A = B = 0, and a feedback pfet gated by X that lifts XN from
 VDD - Vtn to VDD at A = B = 1; an inverter drives X = !XN, and an nfet stack A.B pulls X
-low at A = B = 1 (see "Slow cold corner" below for why). That is nine devices; the classic
+low at A = B = 1 (see "Slow cold corner" below for why). That is nine devices (missed: xnx8_1 of 8 transistors); the classic
 eight-transistor module (pass pfets plus an nfet stack for X) leaves X at about |Vtp|
 when A = B = 0. Both outputs are full swing, so no reduced swing had to be stated.
 
-**ha_1 at 10 sites: drawn, signed off, not taken.** A 13-device redraw meets the goal: an
+**ha_1 at 10 sites: drawn, signed off, not taken** (missed: ha_1 <= 10 sites). A 13-device redraw meets the goal: an
 inverter makes AN = !A, and SUM and XN are each a 2:1 selection of the full-swing signals
 A, AN and B (SUM passes AN when B = 1 by an nfet, A when B = 0 by a pfet, B when A = 0 by a
 transmission gate; XN likewise), so no node waits at VDD - Vtn; the carry is the TG/pull-down
@@ -52,7 +52,9 @@ CIN inverter's nfet is lvt as well, only so that all four nfets form one lvt str
 n strips need three free columns between them). Compared with the TG version it uses 7
 devices instead of 8 and is 4 sites wider. It is slower: PN rises only through an nfet.
 The width comes from the lvtn rules, which the generator keeps inside the cell (below):
-every lvt gate sits at least 0.76 um from each side.
+every lvt gate sits at least 0.76 um from each side. cplsum_1 has no low-supply input, so its
+four lvt nfets are more than the specification allows (missed: nfet_01v8_lvt only where a
+low-supply input needs it).
 
 The allcells block with the two new cells placed before tgmaj_1 (`cells.txt`) passed
 `blocks/allcells/run.sh real` and `damaged`, first with the cells as drawn before the
@@ -63,7 +65,7 @@ Two things showed up on the way:
   reports an antenna violation and cannot insert a diode on the flow's dont_touch net
   (ODB-0373), because our LEF pins carry no ANTENNADIFFAREA. Adding ANTENNAGATEAREA and
   ANTENNADIFFAREA to our LEF fixed that run but set off the same error on an input net in
-  the damaged run, so it is left out, and the block keeps tgmaj_1 last.
+  the damaged run, so it is left out, and the block keeps tgmaj_1 last (missed: LEF antenna data on every signal pin).
 - A cell whose gate-contact row sits off the library's 1.36 um (xnx8_1 with 0.90 um
   pfets had it at 1.245 um) leaves an NPC neck beside its neighbour (npc.1 in the block).
   On this branch the new cells keep the row at 1.36 um. The abutment rule (issue 10) on
@@ -116,15 +118,18 @@ Fixes, with their cost:
   stack the inverter need not switch on XN's reduced high. The higher switching point
   lets SUM rise earlier while A falls, so the COUT pull-down takes over sooner.
 
-**Open defect, ha_1 COUT at the slowest input slew.** COUT follows A through the TG pfet
-until the pull-down takes over, so its fall transition tracks A's slew. At 1.5 ns input
-slew and the smallest load it exceeds max_transition 1.5 ns: in the regenerated
-libraries 1.59 (tt 27 C), 1.58-1.61 (tt 125 / -40 C), 1.78-1.89 (ss), after the re-route by
-the negotiated router (1.60, 1.59-1.62 and 1.79-1.90 with the maze routing); the ff corners are
-below (1.45-1.47; they were 1.49-1.52 as first drawn, and tt 27 C was 1.63).
-`tests/integration/views_libs.rs` (`every_library_reads_back_in_liberty_db_with_the_kits_structure`)
-reports it; the libraries as first committed had the same excess (values above). A fix needs COUT restored
-by a driven stage (e.g. an inverter pair, or a static carry) instead of a pass output.
+**ha_1 COUT at the slowest input slew: an open defect until the Liberty capped A's
+max_transition (met since ebf135e).** COUT follows A through the TG pfet until the pull-down
+takes over, so its fall transition tracks A's slew. At 1.5 ns input slew and the smallest load
+it exceeded max_transition 1.5 ns in the libraries before ebf135e: 1.59 (tt 27 C), 1.58-1.61
+(tt 125 / -40 C), 1.78-1.89 (ss), after the re-route by the negotiated router (1.60, 1.59-1.62
+and 1.79-1.90 with the maze routing); the ff corners were below (1.45-1.47; they were 1.49-1.52
+as first drawn, and tt 27 C was 1.63). The libraries now cap A's max_transition where COUT's
+first load reaches the limit (1.3292 ns at tt, cells/ha_1/ha_1__tt_027C_1v80.lib; docs/liberty.md,
+"Limits consistent with max_transition"), and `tests/integration/views_libs.rs`
+(`every_library_reads_back_in_liberty_db_with_the_kits_structure`) checks every transition up to
+each input's max_transition against the output's limit. COUT is still a pass output: a driven
+stage (e.g. an inverter pair, or a static carry) would let A take the full 1.5 ns.
 
 (The 10-site redraw above would have widened this excess to SUM at every corner; that is why it was not taken.)
 
@@ -160,7 +165,7 @@ passes; carry-select cut and missing contact fail LVS; the skeleton fails build;
 both DRCs), with their coordinates moved to the new layout.
 
 Characterized in all nine corners (7x7 tables, into `build/`, not committed), eight pass,
-ss 27 C among them. **ss -40 C still failed**, on a second, independent weakness:
+ss 27 C among them. **ss -40 C still failed** (met since 8cc2f01, the second finger below), on a second, independent weakness:
 A->SUM rise in `!A&!B&!CIN` at the largest load (181 fF) does not reach 80 % inside the
 window. SUM then rises through two hvt pfets in series (the H inverter's pfet and the
 SUM inverter's pfet, whose source is H). SUM rise 000->100 at 181 fF, ss -40 C, time from
@@ -210,10 +215,15 @@ new route). Its lab's grader cases kept their coordinates (the placement only ga
 columns 10-11 of the p strip; the met1 wire at y 1.97-2.11 under the `m1_spacing` island
 is still routed) and grade as their manifest says.
 
-A router gap seen on the way: order `B H A CIN COUT HN SUM` at `met1=10 bend=30` routes
-without a router error, yet the layout has li.3 (li1 spacing) x4 in Magic and x2 in the
-kit deck near (3.15-3.30, 1.45-1.53) um, by the gate contacts of column 13: the router's
-own checker passed a wire that the decks reject.
+A router gap seen on the way (met since 824389d): order `B H A CIN COUT HN SUM` at
+`met1=10 bend=30` routed without a router error, yet the layout had li.3 (li1 spacing) x4 in
+Magic and x2 in the kit deck near (3.15-3.30, 1.45-1.53) um, by the gate contacts of column 13:
+the router's own checker passed a wire that the decks rejected. Since 824389d the route checker
+breaks li1/met1 spacing at same-net corners pinching an open gap as Magic and the kit deck do,
+and the router patches such a gap or fails naming the nets (`tests/integration/route_corner_pinch.rs`).
+The same order and costs on the cell as now drawn, at 9b27d9d (`gatelabs build` of a copy of
+cells/fa16_1 with that order, then `gatelabs signoff`, under build/): routed, Magic and kit deck
+0 between taps and in the array, LVS unique.
 
 
 ## fa16_1 PDP: where the energy and the delay go (issue 13)
@@ -224,7 +234,7 @@ pfet stack widened from 0.64 to 0.68 um, 486.7 ps x 2.036 uW = 0.991 fJ, 0.84 x*
 adders`, extracted layout; that layout's committed sweep read 486.6 ps x 2.044 uW = 0.9949 fJ).
 **Now, re-routed by the negotiated router's restarts (d8fbde8; still 18 devices and 16 sites):
 478.4 ps x 2.042 uW = 0.9771 fJ, 0.83 x** (`make adders`, [m2.md](m2.md)). 0.6 x was not
-reached; below is why. The analysis and candidates below were measured on earlier routings.
+reached (missed: fa16_1 PDP <= 0.6 x kit fa_1); below is why. The analysis and candidates below were measured on earlier routings.
 Those figures are the cell supply's alone. Since issue 25 the bench also counts the energy
 each cell draws through its input pins and judges the goal on the total (supply + inputs):
 478.4 ps x 4.709 uW = 2.253 fJ, 0.92 x fa_1's 558.0 ps x 4.390 uW = 2.450 fJ, fa16_1's inputs
@@ -259,16 +269,16 @@ Candidates (extracted netlist, devices edited; tt 1.8 V 27 C; PDP / kit fa_1's 1
 | change | delay (ps) | power (uW) | PDP | what it breaks |
 |---|---|---|---|---|
 | none | 508.4 | 2.034 | 0.88 x | - |
-| no feedback pfet | 497.8 | 1.625 | 0.69 x | FAIL at tt 27 C 1.0 / 1.2 V, 125 C 1.0 V, -40 C 1.2 / 1.4 V: at A = B = 1 HN stays at VDD - Vtn, the SUM TG nfet barely opens and SUM does not fall (100->110) |
+| no feedback pfet | 497.8 | 1.625 | 0.69 x | the sweep fails at tt 27 C 1.0 / 1.2 V, 125 C 1.0 V, -40 C 1.2 / 1.4 V: at A = B = 1 HN stays at VDD - Vtn, the SUM TG nfet barely opens and SUM does not fall (100->110) |
 | no feedback pfet, no second H pfet finger | 468.8 | 1.458 | 0.58 x | the same, and SUM 000->100 at ss -40 C 1.6 V, 181 fF, 20 ps edge: 18.5 ns to 80 % against 13.4 ns |
 | feedback pfet as two 0.42 um pfets in series | 510.7 | 1.905 | 0.83 x | passes the low-VDD points; needs two more p columns, which the placement does not have |
-| feedback pfet L = 0.5 / 1.0 um | 511.9 / 516.9 | 1.896 / 1.959 | 0.82 / 0.86 x | L = 0.5: FAIL at tt 27 C 1.0 V; the generator draws L = 0.15 only |
+| feedback pfet L = 0.5 / 1.0 um | 511.9 / 516.9 | 1.896 / 1.959 | 0.82 / 0.86 x | L = 0.5: the sweep fails at tt 27 C 1.0 V; the generator draws L = 0.15 only |
 | pfet stack 0.68 / 0.72 / 0.80 um | 486.9 / 467.6 / 434.5 | 2.037 / 2.040 / 2.047 | 0.84 / 0.81 / 0.75 x | 0.68 is the widest that routes (below) |
 | stack 0.80 + feedback pfet in series | 437.3 | 1.917 | 0.71 x | layout: neither fits |
 | pass nfets 0.42 / 0.64, H inverter nfet 0.64 / 0.74, SUM inverter nfet 0.42, H pfet finger 0.42 | 493-515 | 2.00-2.09 | 0.85-0.88 x | the finger at 0.42: SUM 000->100 at ss -40 C, 181 fF, 14.2 ns against 13.4 ns |
 | carry TG pfets 0.42 (with stack 0.80) | 428.0 | 2.011 | 0.73 x | COUT 010->110 at ss -40 C, 181 fF: 8.5 ns against 6.6 ns |
 
-Why 0.6 x is out of reach in 16 sites with this topology: it needs both the faster HN rise
+Why 0.6 x is out of reach in 16 sites with this topology (missed: fa16_1 PDP <= 0.6 x kit fa_1): it needs both the faster HN rise
 (a much wider stack, 0.75 x alone) and no feedback contention (0.69 x alone), and the
 feedback pfet is what keeps HN at VDD when A = B = 1, without which the cell fails at
 1.0-1.4 V. A weaker restorer (two in series) lowers the supply energy by 72 fJ, a quarter of the
@@ -281,7 +291,7 @@ would need p gates A and B over the n strip's A (x 2.92) and B (x 3.40) columns 
 at x 2.68, where the H inverter's second finger has its H drain; no reordering of the p
 strip alone frees it, so that needs a new placement of both strips.
 
-tt -40 C 1.0 V still fails, as kit fa_1 does: the kit inv_1 drivers take more than 2 ns to
+tt -40 C 1.0 V still fails, as kit fa_1 does (missed: fa16_1 correct at every sweep point): the kit inv_1 drivers take more than 2 ns to
 swing the inputs, and SUM (000->001, through the TG from CIN) ends the slot at 0.64 V (0.690 V
 with 66 failing checks on the current routing).
 Widening the SUM TG pfet to 1.28 um, or every pfet on SUM and COUT, did not help (68
@@ -294,15 +304,18 @@ and kit deck 0 between taps and in the array, abutment screen 0 of 1772, pair la
 rise 0.700 -> 0.667 ns at tt and 1.028 -> 0.974 ns at ss 125 C), grades its lab cases as
 the manifest says, and `blocks/chains/run.sh test --cell fa16_1` and the 8-bit buffered
 chain pass (CIN->COUT unchanged: 1194.5 / 571.6 ps at tt). On the bench the PDP of every passing sweep
-point falls by 2.7-4.9 % (the same one point, tt -40 C 1.0 V, fails); ss 27 C 1.8 V: 635.4 ps, 1.279 fJ.
+point falls by 2.7-4.9 % (the same one point, tt -40 C 1.0 V, fails) (missed: fa16_1 correct at every sweep point); ss 27 C 1.8 V: 635.4 ps, 1.279 fJ.
 
 fa16_1 was then re-routed by the negotiated router's restarts (commit d8fbde8, the new LEF).
 With `make adders` rerun on it and compared with the sweep committed before it, on every
 passing point the delay falls by 0.7-1.7 % and the PDP by 0.8-1.9 %, while power moves by at
 most 0.3 %; the same one point, tt -40 C 1.0 V, fails (1 FAIL of 17 points before and after).
 At tt 1.8 V 27 C: 486.6 -> 478.4 ps, 2.044 -> 2.042 uW, 0.9949 -> 0.9771 fJ, 0.84 -> 0.83 x
-kit fa_1's 1.178 fJ; at ss 27 C 1.8 V: 626.4 ps, 1.264 fJ. fa16_1's datasheet delays in the
-table at the top, and its committed Liberty files, predate this re-route (not re-characterized).
+kit fa_1's 1.178 fJ; at ss 27 C 1.8 V: 626.4 ps, 1.264 fJ. fa16_1's delays in the table at the
+top predate this re-route (a characterization on the C-only extraction); its committed Liberty
+files were regenerated since, on the R+C extraction (f0039af), and `tests/integration/views_libs.rs`
+holds them equal to a characterization of the cell as drawn
+(missed: fa16_1 correct at every sweep point).
 
 ## Generator capabilities added for M2
 
@@ -340,7 +353,7 @@ table at the top, and its committed Liberty files, predate this re-route (not re
   there. No delivered cell uses it: the negotiated router routed the adders as they were
   placed (below).
 
-## Routing the full adders, and the misses
+## Routing the full adders, and their widths
 
 - **xnx8_1 at 9 sites (goal 7).** The nine-device cell
   cannot be narrower. Its n devices are the pass pair A-[B]-XN-[A]-B and the inverter
@@ -369,7 +382,7 @@ table at the top, and its committed Liberty files, predate this re-route (not re
   at 9 sites with its nine devices (now routed by the negotiated router, `met1=10`;
   characterized into `build/` at all nine corners without failure); the eight-site ten-device layout is the nearest
   candidate and needs either a second row of gate contacts in the generator (li1 crossing
-  the gate band) or a router that fits the wider pfets.
+  the gate band) or a router that fits the wider pfets (missed: xnx8_1 <= 7 sites).
 
 - **The three full adders route with the negotiated router; the lane count was wrong.**
   The earlier note said that only three lanes cross the gate-contact band (the li1 track
@@ -381,7 +394,7 @@ table at the top, and its committed Liberty files, predate this re-route (not re
   routing for each in its first few minutes. The maze router had found none in the
   earlier session's few hundred orders, nor in 180 order/cost trials in this session
   (fa16_1 with split transmission-gate columns). The count was of one cut, and the
-  negotiated router does not route the nets one at a time into it. The scripts are in
+  negotiated router routes the nets together, not one at a time into it. The scripts are in
   `cells/<cell>/<cell>.route`.
 - Each cell signs off: Magic `drc(full)` 0 and the kit deck 0 between taps and in the
   array, LVS unique match, no XOR-equal kit cell (closest: dfxtp_2 for fa28_1, a22o_4 for
@@ -398,12 +411,14 @@ table at the top, and its committed Liberty files, predate this re-route (not re
   no clean way in. Re-routed with `met1=10` (met1 ten times dearer than li1) it signs off
   as before, and the block passes.
 - fa16_1 had 15 devices, one fewer than the 16 of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)" (section 3), as first drawn; it now has 18, the
-  A.B stack on H and a second finger of the H inverter's pfet added for the cold corner (above). Every output reaches the rails. H and HN are full swing (the xnx8_1 module with its feedback
+  A.B stack on H and a second finger of the H inverter's pfet added for the cold corner (above)
+  (missed: fa16_1 of 16 transistors). Every output reaches the rails. H and HN are full swing (the xnx8_1 module with its feedback
   pfet and inverter). SUM passes CIN through a full transmission gate or comes from the
   inverter powered from H and HN. COUT passes CIN or A through full transmission gates.
 - fa28_1's COUT inverter has n fingers of 0.42 um, not 0.36 um. Magic extracts a 0.36 um
   nfet as `special_nfet_01v8`, which LVS does not match.
-- **fa28_1 at 17 sites, not 16.** Both mirror networks share one gate order, and each
+- **fa28_1 at 17 sites, not 16** (missed: fa28_1 worst delay within 5 % of kit fa_1 at no more
+  area). Both mirror networks share one gate order, and each
   needs one diffusion run. The networks have four nodes of odd degree: VGND, the carry's
   (A+B) node, SUM and COUT. One Euler path exists only after one of them is made even. Two
   fingers on the COUT inverter do that for one extra gate pitch (31 columns, 17 sites); a

@@ -176,7 +176,8 @@ length, driven from the CIN source. The Liberty arc CIN->COUT is measured on one
 ideal ramp into a capacitor; OpenSTA adds such arcs stage by stage and cannot see the series
 resistance of the gates before it (OpenSTA is 26-39 % under even the C-only simulation on the
 rise). Timing a chain of fa16_1 with OpenSTA is therefore unsafe without a buffer every few
-bits; the lab sheet (`labs/fa16_1/README.md`) says so; the generated datasheet does not yet.
+bits; the lab sheet (`labs/fa16_1/README.md`) says so; the generated datasheet does not yet
+(missed: OpenSTA within 10 % of the chains' simulated CIN -> COUT) (missed: a half-page datasheet).
 
 **fa28_1 (our Liberty).** The falling carry agrees within 1.9-2.5 %, the rising one is 8.9-9.5 %
 slower in the RC simulation than OpenSTA says. With the Liberty of the C-only extraction (before

@@ -296,7 +296,7 @@ Run `.venv/bin/python tests/faults/run.py domains-lef domains-routed --nproc 2` 
   `gatelabs__lsup_1_0/X` unmatched.
 
 Each fault file made to change nothing, one at a time (not committed, same day), made the harness
-report that fault `NOT caught` (RESULT: FAIL), the other faults of its run still caught.
+report that fault `NOT caught` (`RESULT: FAIL`), the other faults of its run still caught.
 
 Time, pinned to two cores (shared machine under load): 163 s without lsiso_1 when first measured
 (`taskset -c 0,1`; 147 s again before the lsiso_1 fix), with lsiso_1 119 s (`taskset -c 0,1`,
@@ -344,10 +344,15 @@ The fix, in the cell and in the builder:
   had then; their faults are files under tests/faults/ now) include lsiso_1 and pass (`--without`
   stays in flow.py for trials).
 
+## Devices
+
+No lvt devices: the lsup cells flip at every point with nfet_01v8 inputs, so no low-supply
+input needs nfet_01v8_lvt (the specification, section 3.2, allows it only there).
+
 ## Not done
 
 - blocks/domains: the block's VDDL cells are put in their row by script, not by
-  the placer's fence.
-- No lvt devices: the lsup cells flip at every point with nfet_01v8 inputs.
+  the placer's fence (missed: the domains block's VDDL cells placed by the placer).
 - An nfet 0.36 um wide extracts as `sky130_fd_pr__special_nfet_01v8`, which the model
-  files the project includes lack: the library's 0.36 um minimum cannot be simulated.
+  files the project includes lack: the library's 0.36 um minimum cannot be simulated
+  (missed: nfet W down to 0.36 um).

@@ -345,7 +345,7 @@ group 0 (tg_1 mux2i_1 xnx2_1 cplsum_1 xnx8_1): npc.1:4`; `allcells-abutted-def` 
 `abutted rows, group 1` failed: `u11_ha_1 | u12_fa28_1: gap 0.460 um; u12_fa28_1 | u13_fa28_2:
 gap -0.460 um`; `allcells-lef` 55 s, netgen lvs failed naming `gatelabs__tg_1_0/Y`. With each
 fault file's change taken out (the scripts' shift set to 0, the diff's hunk a trailing space; not
-committed) the same command gave RESULT: FAIL, each fault `NOT caught`.
+committed) the same command gave `RESULT: FAIL`, each fault `NOT caught`.
 
 ## Planted faults: the one list
 
@@ -366,7 +366,7 @@ must catch it:
   `tests/faults/run.py <run>` mirrors what the flow reads into build/faults/<run>/root (links,
   the changed files copied), plants the run's faults, runs the ordinary flow on the copy, and
   requires each fault's check to fail in the flow's summary.json, its detail naming the fault's
-  place; the flow must end FAIL with a verdict (exit 1). A run with `from` copies a finished run's
+  place; the flow must end `FAIL` with a verdict (exit 1). A run with `from` copies a finished run's
   work folder instead (which must have passed) and judges the copy with the flow's own check of
   that file (`--judge-def`, `--judge-signoff`, `--judge-pwr`, `--judge-bodies`): no second ORFS
   run. Faults that can share one flow invocation share it (the chains' sum swap and LEF pin in one
@@ -381,7 +381,9 @@ cases that must fail, each named test present in the integration binary, each bl
 run.py by scripts/test.sh, each fault file of tests/faults in the list, and the cells a damage is
 planted in by no entry listed in docs/unmet.md (today: the spacing cut and the only contact
 removed not on the six M3 cells; two inputs swapped or an inner node cut not on isohi_1, lsdn_1,
-lsiso_1, lsup_2, tgmaj_1). `tests/faults/selftest.py`, after the block flows, shows run.py's own
+lsiso_1, lsup_2, tgmaj_1) (missed: planted fault `spacing cut` on every cell) (missed: planted
+fault `only contact removed` on every cell) (missed: planted fault `inputs swapped or inner node
+cut` on every cell). `tests/faults/selftest.py`, after the block flows, shows run.py's own
 gate: a fault that changes nothing is reported `NOT caught` and fails the run, the real one
 passes, and a garbled list, a fault file without its header, an unknown run and a missing
 `from` run are refused.

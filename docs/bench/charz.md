@@ -83,7 +83,8 @@ each (not in turn): B4 1203 against A 2048 CPU s, 0.59.
 
 CI regenerates tt_027C_1v80 and ss_125C_1v60 (and the shifters at every VDDL of those two
 corners), as before; R+C at those two corners costs about 1.5 times the C-only characterization
-it replaced (1203 against 813 CPU s), so no further corner was added (docs/liberty.md, docs/unmet.md).
+it replaced (1203 against 813 CPU s), so no further corner was added (docs/liberty.md, docs/unmet.md)
+(missed: every corner's Liberty regenerated and compared in CI).
 
 ## On the C-only extraction (before 2026-12-18)
 

@@ -178,7 +178,7 @@ characterization: 1788 transients at each corner for fa28_1 (6 arcs, 18 sensitiz
 | at most 30 s of CI per added row cell | 49 s | (missed: CI per added row cell <= 30 s) |
 | at most 90 s of CI per added full adder | 226 s | (missed: CI per added full adder <= 90 s) |
 
-What is left is simulation and DRC itself: the Liberty regeneration of every cell at tt and ss
+What is left is simulation and DRC itself (missed: CI run within 30 minutes on two cores): the Liberty regeneration of every cell at tt and ss
 (828 CPU s, 538 of it the two 28-device full adders), the grader's flip sweeps of the level
 shifters (470 CPU s: 45 points of 121 ns at a 10 ps step each, which a coarser step would change:
 a 100 ps step moved a flip by up to 100 ps) and Magic per placement (393 CPU s), the chains'

@@ -196,7 +196,7 @@ wiring changed (new LEF committed; its Liberty and datasheet must be regenerated
 the abutment array, LVS "Circuits match uniquely", unique against the kit (closest
 or4b_4, 16.4 um2 XOR), abutment screen 0 of 1772 junctions failing.
 `GRADE_CASES_LABS=cplsum_1 cargo test --release --test integration grade_cases::` passes: the
-reference passes every check and each planted fault still fails as its manifest says
+reference passes every check and each planted fault is still caught as its manifest says
 (the met1-spacing island's neighbour, the wire at y 0.95-1.09 um, is where the case
 expects it).
 
@@ -308,7 +308,7 @@ Reading the numbers:
   these few milliseconds. The slowest mux2i_1 order takes 0.23 s now (1.1 s in part a,
   on a busier machine). Every failing pass still pays its 64 steep rounds first; cutting
   hopeless steep runs short would change the wiring of the reference cells that settle
-  late (mux2i_1 after 40 rounds), so it was not done.
+  late (mux2i_1 after 40 rounds), so they run in full.
 
 ## Every order of every lab skeleton (issue 11, part e)
 
