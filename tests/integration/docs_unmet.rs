@@ -29,7 +29,7 @@ fn root() -> PathBuf {
 }
 
 fn read(doc: &str) -> String {
-    std::fs::read_to_string(root().join(doc)).unwrap()
+    std::fs::read_to_string(root().join(doc)).unwrap_or_else(|e| panic!("{doc}: {e}"))
 }
 
 /// The cells of a Markdown table row, trimmed (none for a line that is not a row).
