@@ -21,8 +21,12 @@ Run the tests (what CI runs through `.ci/run`, which sets `CI=true` itself):
 
     make test
 
-It ends by printing `docs/unmet.md`, the one list of the goals the product falls short of, each with
-its measured value (a test fails when a document states a shortfall the list lacks: `docs_unmet`). No environment variable
+It ends by printing `docs/unmet.md`, the one list of the goals the product falls short of and the
+items of its specification not built yet, each with its measured value (a test fails when a
+document states a shortfall the list lacks: `docs_unmet`). Each listed limit is the
+specification's, cited by section, or the project's own from `docs/spec.toml`, which gives each
+value with its reason (`docs_limits`); `docs/deliverables.toml` names for every item of the
+specification the tests that show it or its rows of the list (`docs_deliverables`). No environment variable
 narrows what the tests or benches cover: a test reads every `.rs` file of `tests/`, `benches/`,
 `src/`, `examples/` and `crates/` and fails, naming file and line, on a read of any variable
 but `PATH`, `PDK_ROOT`, `HOME`, `GATELABS_PYTHON` and cargo's `CARGO_*`

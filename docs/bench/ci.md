@@ -73,6 +73,19 @@ foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed wit
   list's own tests under 0.1 s. The domains' LEF-pin fault, not in CI before, is one of the three.
   Against ci14 the run took 495 s more: about 230 s is the list, the rest the busier machine
   (integration 157 s more on the same tests, the chains block 439 s against 340 s).
+- **ci16**: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (no `CI` from outside: .ci/run sets it)
+  on a fresh clone of 6d38bd7 (the one list: docs/deliverables.toml, docs/spec.toml and each
+  listed limit's source), 2026-12-18 12:21-13:07 UTC, another CI run on two other cores from 12:32:
+  PASS in 2725 s (set-up about 198, build 370, unit 3 (208 tests), integration 1576 (196 tests),
+  cells 7, block flows 390, the faults planted in the block runs' outputs 180, the harness's own
+  gate 1), 4947 s of user CPU (191 %), `git status` clean after it. What the one list adds in test
+  time: `signoff_xor::no_cell_of_ours_equals_a_kit_cell` 2.9 s, every other new test
+  (docs_deliverables, docs_limits, env_reads, charz_incomplete) under 0.03 s each: about 3 s.
+- **ci17**: `HOME=$(mktemp -d) CI=true taskset -c 4,5 bash .ci/run` on a fresh clone of ffd07f9
+  (docs_unmet reads every document), 2026-12-18 12:39-13:23 UTC, ci16 on two other cores until
+  13:07: PASS in 2625 s (set-up about 180, build 347, unit 1 (208 tests), integration 1564 (202
+  tests), cells 5, block flows 354, planted faults in the outputs 173, gate 1), 4805 s of user CPU
+  (193 %), `git status` clean after it; the nine docs_unmet tests 0.12 s together.
 - **ci4** (b49a5fd, 3636 s) and **ci3** (bb5e385, 2852 s): earlier runs, kept for the trend.
 
 ## Stages
