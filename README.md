@@ -22,7 +22,7 @@ Run the tests (what CI runs through `.ci/run`, which sets `CI=true` itself):
     make test
 
 It ends by printing `docs/unmet.md`, the one list of the goals the product falls short of and the
-items of its specification not built yet, each with its measured value (a test fails when a
+items of its specification still to be built, each with its measured value (a test fails when a
 document states a shortfall the list lacks: `docs_unmet`). Each listed limit is the
 specification's, cited by section, or the project's own from `docs/spec.toml`, which gives each
 value with its reason (`docs_limits`); `docs/deliverables.toml` names for every item of the
