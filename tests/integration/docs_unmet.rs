@@ -134,7 +134,7 @@ fn marks(text: &str) -> Vec<String> {
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
-enum Kind {
+pub(crate) enum Kind {
     /// A heading of this level (`#` count).
     Heading(usize),
     /// A list item (with the indented paragraphs that continue it).
@@ -145,15 +145,15 @@ enum Kind {
 }
 
 /// A statement of a document: its kind, its text as written and its text without code.
-struct Statement {
-    kind: Kind,
-    raw: String,
-    text: String,
+pub(crate) struct Statement {
+    pub kind: Kind,
+    pub raw: String,
+    pub text: String,
 }
 
 /// The statements of a document: its paragraphs, list items, table rows and headings; fenced
 /// code blocks are none.
-fn statements(text: &str) -> Vec<Statement> {
+pub(crate) fn statements(text: &str) -> Vec<Statement> {
     let mut found: Vec<Statement> = Vec::new();
     let mut current: Option<(Kind, String)> = None;
     let mut fenced = false;
@@ -397,7 +397,7 @@ fn not_listed(docs: &[(String, String)], unmet: &str) -> Vec<String> {
 }
 
 /// The files under `dir` (relative to `root`, recursive), relative to `root`, that `keep` takes.
-fn files_under(root: &Path, dir: &str, keep: &dyn Fn(&str) -> bool) -> Result<Vec<String>, String> {
+pub(crate) fn files_under(root: &Path, dir: &str, keep: &dyn Fn(&str) -> bool) -> Result<Vec<String>, String> {
     if !root.join(dir).is_dir() {
         return Err(format!("{dir}/: no such folder"));
     }

@@ -19,6 +19,7 @@ mod charz_units;
 mod ci_times;
 mod docs_deliverables;
 mod docs_limits;
+mod docs_runs;
 mod docs_format;
 mod docs_labs;
 mod docs_unmet;
