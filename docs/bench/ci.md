@@ -25,18 +25,18 @@ foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed wit
 - **tools**: the integration tests of 7b50f49 run once more with every tool (`klayout`, `magic`,
   `ngspice`, `netgen`, `openroad`, `sta`, `yosys`, `iverilog`) behind a wrapper that logged each
   call's user + system CPU and folder (`taskset -c 2-5`, two test threads): where the CPU went.
-- **ci8**: the same command at b62c105 (issue 34's sign-off LVS of every cell), 2026-12-17
+- **ci8**: the same command at b62c105 (the sign-off LVS of every cell added), 2026-12-17
   23:00-23:52 UTC, while three helpers built and tested on the other six cores: PASS in 3123 s
   (set-up 256, build 461, unit 2, integration 1679 (132 tests), cells 8, block flows 717), 5996 s
   of CPU (192 %), `git status` clean after it. signoff_lvs_cells took 22.7 s there, 22.2 s of it
   in the test that happened to build and extract the 16 cells for views_libs.
-- **ci9**: the same command at 2342aae (issue 35's readers and their tests merged), 2026-12-18
+- **ci9**: the same command at 2342aae (the readers of Magic's, the kit deck's and netgen's reports and their tests merged), 2026-12-18
   00:31-01:24 UTC, while the Liberty files were regenerated and block flows ran on the other six
   cores: PASS in 3145 s (set-up 260, build 487, unit 2 (187 tests), integration 1677 (150 tests),
   cells 9, block flows 710), 5977 s of CPU (190 %), `git status` clean after it. The report
   tests' summed times there: reports_klayout 67.8 s, reports_netgen 62.6 s, reports_magic 16.2 s,
   blocks_common 2.7 s (two tests at a time, so about half of that is wall time).
-- **ci10**: the same command at b4b478c (issue 25's first part: charz_worst_state, the
+- **ci10**: the same command at b4b478c (charz_worst_state and the
   regenerated Liberty files), 2026-12-18 01:26-02:15 UTC, the other cores nearly idle: PASS in
   2931 s (set-up 291, build 425, unit 3 (187 tests), integration 1620 (153 tests), cells 6, block
   flows 586), 5701 s of CPU (195 %), `git status` clean after it; charz_worst_state 19.4 s of test
@@ -51,15 +51,15 @@ foundation, signoff_lvs; two threads on `taskset -c 2,3`), every time agreed wit
   regeneration inside it), `liberty_rc` 121 s of test time (117 s the transition at
   max_capacitance), `charz_shifter_vddl` 15 s, `adders_energy` 28 s; the block flows took 148 s
   less (the same flows; ci10's machine was busier).
-- **ci14**: the same command at a77424d (issue 37, port order), 2026-12-18 09:17-10:01 UTC, the
+- **ci14**: the same command at a77424d (each cell's port order one fact, checked in every view; docs/signoff.md), 2026-12-18 09:17-10:01 UTC, the
   other six cores busy with three helpers' block flows throughout: PASS in 2599 s (set-up 191,
   build 295, unit 2 (205 tests), integration 1709 (175 tests), cells 6, block flows 396), 4824 s
-  of user CPU (196 %), `git status` clean after it. What issue 37 added, in test time: the 32
+  of user CPU (196 %), `git status` clean after it. What that check added, in test time: the 32
   swapped-port copies 0.9 s, the five-view order check 0.8 s, views_pins 0.1 s, and the kit inv_1
   extracted twice (unordered, then in the kit's order) 8.1 s in `extracted_inv_matches_the_kit_netlist`:
-  about 10 s of test time; the rest of the integration stage's 183 s over ci13 (f2c559c, 1525 s for 170 tests, in the closing note of issues 25 and 36)
+  about 10 s of test time; the rest of the integration stage's 183 s over ci13 (f2c559c, 1525 s for 170 tests; ci13's record is not in this repository, so that figure cannot be traced from here)
   was views_libs and grade_cases beside the busy cores (699 and 543 s of test time).
-- **ci15**: the same command at 7e09112 (issue 38, planted faults as patches; docs/signoff.md,
+- **ci15**: the same command at 7e09112 (planted faults as patches; docs/signoff.md,
   "Planted faults"), 2026-12-18 10:39-11:31 UTC, with the full integration suite of another clone
   on six of the other cores for its first 25 minutes: PASS in 3094 s (set-up 229, build 362, unit 3
   (205 tests), integration 1866 (183 tests), cells 6, block flows 458, the faults planted in the
@@ -109,7 +109,7 @@ sign-off 12 s, ngspice 107 s, 113 s and 58 s per chain), the damaged chains in o
 allcells abutting (three groups of 5 in one block) 100 s, abutting with the NPC band moved 68 s,
 domains (6 double-height cells) 67 s, allcells 58 s, its damaged LEF 65 s.
 
-## Where the CPU went, and what issue 24 item 2-4 changed
+## Where the CPU went, and what the batching changed
 
 The tool CPU of the integration tests of 7b50f49 (**tools**), 3583 s in all: ngspice 2064 s
 (the Liberty regeneration of views_libs 1109 s, the grader's cases 538 s, M3 sweeps 187 s, the
@@ -132,7 +132,7 @@ Magic 579 s (the grader's cases 393 s in 251 runs), netgen 1.7 s (56 runs), Open
 | healthy chains | one ORFS block (since c948b53) | the same | |
 | adder bench subset | fa28_1 at the reference point simulated twice | once, shared by two tests | |
 
-Edge classes (item 3) still give 16 classes for 16 cells: the class key holds every drawn
+The abutment screen's edge classes still give 16 classes for 16 cells: the class key holds every drawn
 layer near the side edges, so no two of our cells share one yet; the screen covers every pair.
 
 ## Integration tests by module (ci6)
@@ -178,10 +178,10 @@ characterization: 1788 transients at each corner for fa28_1 (6 arcs, 18 sensitiz
 
 | change | what CI runs | cost on two cores | run |
 |---|---|---|---|
-| sign-off LVS of every cell, and W and L just past and inside netgen's tolerance (issue 34; docs/signoff.md) | 16 netgen runs against each cell's CDL and 128 against copies of it, on the extraction views_libs already made (now `views_support::prepared`, shared): no extraction added | 1.9 s of wall time for both tests together (each prints its own: 1.9 s and 1.8 s, side by side); the module 10.2 s wall, 19.1 CPU s, of which the shared extraction of the 16 cells 14.2 s | `/usr/bin/time taskset -c 2,3 cargo test --release --test integration signoff_lvs_cells:: -- --test-threads 2` at b62c105, 2026-12-17 23:01 UTC |
-| reports read whole (issue 35; docs/signoff.md): Magic's, the kit deck's and netgen's reports damaged by a shim of the tool ahead of PATH, through `gatelabs signoff` and `gatelabs grade` | `reports_magic` (2 tests: 3 sign-offs, 2 gradings), `reports_klayout` (6: 3 sign-offs, 3 gradings), `reports_netgen` (5: 3 sign-offs, 2 gradings); the readers' unit tests; 5 more `blocks_common` tests on committed reports | `reports_magic` 8.8 s and 9.1 s (two runs), `reports_klayout` 27.8 s, `reports_netgen` 33.6 s wall (54.7 CPU s); unit tests and `blocks_common` about 1 s together | each module alone, `cargo test --release --test integration <module>:: -- --test-threads 2` pinned to two cores of their own (`taskset -c 4,5`, `2,3`, `6,7`) on 2026-12-17 and 18 while other builds and tests ran on the other cores, at a929db9, 2edcbe6 and 6dc8fd6 |
-| level shifters per VDDL (issue 25 item 2; docs/liberty.md): each shifter regenerated at tt_027C_1v80 and ss_125C_1v60 at every VDDL there (9 jobs a shifter instead of 2: 28 more), one arc per shifter and VDDL re-simulated at tt, every committed .lib file (276, was 144) and every merged library (51, was 9) read by sta, openroad and liberty-db, a garbled copy read, a netlist timed at five VDDL, OpenSTA's power at five VDDL; `charz_shifter_vddl` (2 tests) | `views_libs::` 488.7 s wall, 933 CPU s (14 tests) against 435.5 s, 836 CPU s (10 tests) before: 53 s and 97 CPU s more; `charz_shifter_vddl::` 11.1 s | `/usr/bin/time -v taskset -c 4,5 cargo test --release --test integration views_libs::` on f0039af (2026-12-18 04:04 UTC, load 9-10 on 8 cores) and on the tree of 136f0f8 with its libraries (04:22 UTC, load 6-7) |
-| the adder bench's input energy (issue 25 item 4; docs/m2.md): every bench deck carries a reference copy of its driver chains; `adders` holds tgmaj_1 at tt 1.8 V 27 C and the new columns to the committed sweep; `adders_energy` re-measures tgmaj_1 and fa16_1 on a deck of its own | one more bench run (tgmaj_1, 9 s), two independent decks (tgmaj_1 8 s, fa16_1 14 s), and the two more inverters per input in each of the module's nine bench runs (fa_1's deck 23.2 -> 26.4 s, fa16_1's 13.0 -> 13.5 s, each alone on one core, two runs each) | about 45 CPU s by its parts, some 23 s of the stage's wall time on two cores. The modules whole: `adders` before, 92.7-98.7 s wall and 141-152 CPU s (four runs); `adders` and `adders_energy` after, 92.9-118.4 s wall and 178-220 CPU s (three runs); 6-8 of the machine's 8 cores were busy with other work, so these spread wide | `/usr/bin/time taskset -c 2,3 cargo test -q --release --test integration adders -- --test-threads=2` with the bench at 04e9b3b and the tests as 9ea1816 commits them, against `adders::` at f0039af, 2026-12-18 04:40-05:15 UTC |
+| sign-off LVS of every cell, and W and L just past and inside netgen's tolerance (docs/signoff.md) | 16 netgen runs against each cell's CDL and 128 against copies of it, on the extraction views_libs already made (now `views_support::prepared`, shared): no extraction added | 1.9 s of wall time for both tests together (each prints its own: 1.9 s and 1.8 s, side by side); the module 10.2 s wall, 19.1 CPU s, of which the shared extraction of the 16 cells 14.2 s | `/usr/bin/time taskset -c 2,3 cargo test --release --test integration signoff_lvs_cells:: -- --test-threads 2` at b62c105, 2026-12-17 23:01 UTC |
+| reports read whole (docs/signoff.md): Magic's, the kit deck's and netgen's reports damaged by a shim of the tool ahead of PATH, through `gatelabs signoff` and `gatelabs grade` | `reports_magic` (2 tests: 3 sign-offs, 2 gradings), `reports_klayout` (6: 3 sign-offs, 3 gradings), `reports_netgen` (5: 3 sign-offs, 2 gradings); the readers' unit tests; 5 more `blocks_common` tests on committed reports | `reports_magic` 8.8 s and 9.1 s (two runs), `reports_klayout` 27.8 s, `reports_netgen` 33.6 s wall (54.7 CPU s); unit tests and `blocks_common` about 1 s together | each module alone, `cargo test --release --test integration <module>:: -- --test-threads 2` pinned to two cores of their own (`taskset -c 4,5`, `2,3`, `6,7`) on 2026-12-17 and 18 while other builds and tests ran on the other cores, at a929db9, 2edcbe6 and 6dc8fd6 |
+| level shifters per VDDL (docs/liberty.md): each shifter regenerated at tt_027C_1v80 and ss_125C_1v60 at every VDDL there (9 jobs a shifter instead of 2: 28 more), one arc per shifter and VDDL re-simulated at tt, every committed .lib file (276, was 144) and every merged library (51, was 9) read by sta, openroad and liberty-db, a garbled copy read, a netlist timed at five VDDL, OpenSTA's power at five VDDL; `charz_shifter_vddl` (2 tests) | `views_libs::` 488.7 s wall, 933 CPU s (14 tests) against 435.5 s, 836 CPU s (10 tests) before: 53 s and 97 CPU s more; `charz_shifter_vddl::` 11.1 s | `/usr/bin/time -v taskset -c 4,5 cargo test --release --test integration views_libs::` on f0039af (2026-12-18 04:04 UTC, load 9-10 on 8 cores) and on the tree of 136f0f8 with its libraries (04:22 UTC, load 6-7) |
+| the adder bench's input energy (docs/m2.md): every bench deck carries a reference copy of its driver chains; `adders` holds tgmaj_1 at tt 1.8 V 27 C and the new columns to the committed sweep; `adders_energy` re-measures tgmaj_1 and fa16_1 on a deck of its own | one more bench run (tgmaj_1, 9 s), two independent decks (tgmaj_1 8 s, fa16_1 14 s), and the two more inverters per input in each of the module's nine bench runs (fa_1's deck 23.2 -> 26.4 s, fa16_1's 13.0 -> 13.5 s, each alone on one core, two runs each) | about 45 CPU s by its parts, some 23 s of the stage's wall time on two cores. The modules whole: `adders` before, 92.7-98.7 s wall and 141-152 CPU s (four runs); `adders` and `adders_energy` after, 92.9-118.4 s wall and 178-220 CPU s (three runs); 6-8 of the machine's 8 cores were busy with other work, so these spread wide | `/usr/bin/time taskset -c 2,3 cargo test -q --release --test integration adders -- --test-threads=2` with the bench at 04e9b3b and the tests as 9ea1816 commits them, against `adders::` at f0039af, 2026-12-18 04:40-05:15 UTC |
 
 ## Targets (docs/spec.toml `ci_minutes`, `ci_per_row_cell`, `ci_per_full_adder`), measured in ci6 at 59a51df
 

@@ -9,7 +9,7 @@ through the nine tg_1 cases of `tests/cases/tg_1/cases.toml` (reference as .sym,
 reference as .mag, .mag with tight implants, bad syntax, wrong top cell as .sym and as
 .mag, met1 sliver, removed contact, skeleton): about a third of them stop at `build`,
 the rest run every tool. Times are wall-clock on the shared 8-core machine
-(Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, ngspice 45); other engineers' jobs were
+(Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, ngspice 45); other jobs were
 running at the same time, so the folder numbers are noisy.
 
 ## One submission (the tg_1 reference, every check runs)
@@ -54,9 +54,9 @@ contention every tool run stretches, so compare shares rather than seconds):
 ## Reading
 
 - DRC is 90-95 % of grading time, and most of it is the kit KLayout deck. Its cost is
-  fixed overhead, not geometry: run by hand on the reference's flattened placements it
+  fixed overhead, not geometry: the deck run alone on the reference's flattened placements
   took 3.84 s for the tap wrap (3 cells) and 3.99 s for the abutment array (about 20
-  cells). Each submission pays it twice, plus a Python flatten per run. Magic drc(full)
+  cells) (run not recorded: neither its command nor its date). Each submission pays it twice, plus a Python flatten per run. Magic drc(full)
   takes ~1.2 s a run (its two runs go side by side), about 1 s of it rule loading
   according to the shared toolchain notes.
 - The simulation is cheap because ngspice loads the fast model files once per corner
@@ -69,7 +69,7 @@ contention every tool run stretches, so compare shares rather than seconds):
   both placements (or many submissions' placements side by side) would pay the rule
   loading once instead of twice per submission.
 
-## Abutment checks added (issue 10, item 4): before and after
+## Abutment checks added: before and after
 
 `template` now runs the kit edge screen on the submission, and the abutment array of both DRC
 checks also places it beside the 22 kit cells covering every kit edge profile (still two
