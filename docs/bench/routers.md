@@ -7,7 +7,7 @@ Setup per grid size: square grid of `side x side` nodes at pitch 340 nm (x) by 2
 SKY130 rules, default costs (`length 1/nm, bend 100, via 1000, met1 +1/nm`), 10% of nodes
 blocked by a wire-sized square on li1 or met1 (random layer), five nets with 2, 3, 2, 3, 2
 li1 terminals placed at random over the whole grid, `max_ripups = 4`. Each size runs three
-fixed seeds; a cell is the sum over the seeds of the median `route_all` wall time (up to 25
+fixed seeds; a cell is the sum over those three of the median `route_all` wall time (up to 25
 repetitions within 0.5 s per problem). "routed" counts routed nets out of 15.
 "x/doubling" is `(t / t_prev) ^ (1 / log2(side / side_prev))`, i.e. the growth factor per
 doubling of the grid side (the 20 -> 50 step is normalised the same way).
@@ -53,16 +53,16 @@ The five lab cells of that time routed together in about 21 ms on one core, well
 one-second target (the bench now lists every reference cell). mux2i_1 and xnx2_1 cost most because their first pass (no pin landings reserved)
 leaves a pin unreachable and the cell is routed again with landings reserved.
 
-## Every net order of the lab skeletons
+## Net orders of the lab skeletons
 
 `cargo bench --bench route_orders` (source: `benches/route_orders.rs`; it prints each router's slowest order). No
-variable narrows it any more (issue 39): it routes every lab's orders with every router. The runs recorded below
+variable narrows it any more: it routes every lab's orders (all of them up to 8 nets, 5000 fixed random ones beyond) with every router. The runs recorded below
 are quoted as they were made, some with the variables the bench then read, now removed: `ROUTE_ORDERS_LABS`
 (some labs only), `ROUTE_ORDERS_STRIDE` (every n-th order) and `ROUTE_ORDERS_PEER_STRIDE` (the maze and track
 routers on every m-th of those); likewise `GRADE_CASES_LABS`, which narrowed the grader cases to some labs.
 For each lab's
-skeleton placement (then `labs/<lab>/skeleton.sym`; since issue 23 the skeletons leave the
-placement to the student and the bench reads the same placements from the reference
+skeleton placement (then `labs/<lab>/skeleton.sym`; the skeletons now leave the
+placement to the student, and the bench reads the same placements from the reference
 `cells/<lab>/<lab>.sym`, every later lab included automatically) it
 routes the net orders the way a student's script would (`router <r>` and `order <all nets>`
 at default costs) through the whole script flow: routing, pin-landing retries, and the
@@ -95,7 +95,7 @@ the mean time per order against the maze router's in the same run.
 Reading the numbers:
 
 - The negotiated router routed 100 % of the orders of every lab skeleton then (today's
-  numbers, every order of every lab with the full adders, are in "Every order of every lab skeleton" at the end). The maze router
+  numbers, every order of every lab up to 8 nets and 5000 sampled orders of each full adder, are in part f at the end). The maze router
   routes 1.2 % of mux2i_1's orders and 82.6 % of xnx2_1's; the track router (one trunk
   per net) routes none of the multi-terminal cells.
 - Routing every order costs little wire: the negotiated router's mean wirelength over all
@@ -112,7 +112,10 @@ Reading the numbers:
 - tg_1's skeleton has nothing to join (its devices carry placeholder nets until the
   student names them), so it only shows that every router accepts every order.
 
-## Speed of the negotiated router (issue 11, part a)
+## Speed of the negotiated router (part a)
+
+Parts a to f are the negotiated router's changes in the order they were made, each measured
+when it was made, on the code of that time.
 
 Profile (`perf record` of the slowest mux2i_1 order, `VPWR S A0 Y VGND A1 SB M`, routed
 ten times): about 57 % of the time went to spacing-index queries (`for_each_conflict`,
@@ -154,7 +157,7 @@ searches: mux2i_1's slowest orders run six script passes (pin-landing retries), 
 them 64 negotiation rounds that end still sharing. (Part d below: the slowest mux2i_1
 order of every 7th now takes 0.23 s at two threads.)
 
-## M2 lab skeletons (issue 11, part b)
+## M2 lab skeletons (part b)
 
 Same bench, `RAYON_NUM_THREADS=3`, load average about 19. ha_1 and xnx8_1: every order
 for the negotiated router, every 13th for its peers. fa28_1 and fa28_2 (13 nets) take
@@ -188,7 +191,7 @@ fa28_1 and 54/150 on fa28_2, and 150/150 on every other lab skeleton.
   only the sharing ones was tried on 40 orders of fa28_1 and did worse (12/40 against
   16/40), so it was not kept.
 
-## cplsum_1 on the negotiated router (issue 11, part c)
+## cplsum_1 on the negotiated router (part c)
 
 `cells/cplsum_1/cplsum_1.route` now says `router negotiated` (same order and costs); its
 wiring changed (new LEF committed; its Liberty and datasheet must be regenerated).
@@ -200,7 +203,7 @@ reference passes every check and each planted fault is still caught as its manif
 (the met1-spacing island's neighbour, the wire at y 0.95-1.09 um, is where the case
 expects it).
 
-## Convergence on the full adders (issue 11, part d)
+## Convergence on the full adders (part d)
 
 **Why it failed.** Instrumented runs of the sampled fa28_1 orders (every round: present
 cost, nets still sharing, the shapes they share) showed three causes:
@@ -310,7 +313,7 @@ Reading the numbers:
   hopeless steep runs short would change the wiring of the reference cells that settle
   late (mux2i_1 after 40 rounds), so they run in full.
 
-## Every order of every lab skeleton (issue 11, part e)
+## Every order up to 8 nets, 5000 sampled of each full adder (part e)
 
 **What was left.** After part d, 7 of 100 sampled fa16_1 orders did not route: in every
 one of their 16 script passes the steep and then the gentle negotiation ended with nets
@@ -408,8 +411,9 @@ on every 5th, three threads, had routed 1000 of 1000 for each).
   sampled orders of fa28_1 and fa28_2. fa16_1 routes 4997 of its 5000: `COUT VPWR HN H SUM
   A VGND CIN B`, `COUT HN H SUM CIN VGND A B VPWR` and `HN VGND COUT CIN SUM H VPWR A B`
   end with COUT and HN still sharing in every pass. Ten restarts instead of three routed
-  two of the three, at 13-14 s each, and not the third, so three stay. The M2 and M3 labs
-  are in the table for the first time with every order. Each routed order passed the
+  two of the three, at 13-14 s each, and not the third, so three stay. The M3 labs and the
+  M2 labs up to 8 nets are in the table for the first time with every order (the full adders
+  with their 5000 sampled). Each routed order passed the
   independent checker.
 - Wirelength is unchanged where nothing needed a restart (mux2i_1 23.44, xnx2_1 42.63,
   fa28_1 63.75 um, as in part d); fa16_1's mean is 53.09 um (53.33 over its 93 of 100 before).
@@ -417,8 +421,8 @@ on every 5th, three threads, had routed 1000 of 1000 for each).
   three threads under load); fa28_1 and fa28_2 take 0.18 and 0.19 s on average, worst 2.0
   s. fa16_1 is the exception: mean 0.64 s, worst 7.8 s (its slowest order of the 1000-order
   run took 5.1 s alone on one core: eight passes whose negotiations all fail before the ninth
-  pin-landing variant routes). So "100 % of orders" is met for every lab but fa16_1 (99.94
-  %), and "each in < 1 s" is not met for fa16_1 and the slowest full-adder orders (met since
+  pin-landing variant routes). So "100 % of orders" held over the orders run (every order up to 8 nets, 5000 sampled
+  of each full adder) for every lab but fa16_1 (99.94 %), and "each in < 1 s" is not met for fa16_1 and the slowest full-adder orders (met since
   part f: all 5000 route, each under 1 s). What is
   left there is fa16_1's gentle negotiation itself, which settles in about one run in five.
 - Every reference cell's script now says `router negotiated` (ha_1 and the six M3 cells
@@ -435,14 +439,14 @@ on every 5th, three threads, had routed 1000 of 1000 for each).
   sweep points (tt 1.8 V 27 C: 327.8 ps, 0.629 fJ; ss 1.8 V: 411.6 against 414.5 ps), so
   that is the reference's order now, signed off, re-characterized and graded again.
 
-## Restarts in the router's own orders (issue 11, part f)
+## Restarts in the router's own orders (part f)
 
 **What was left.** After part e, fa16_1 routed 4997 of its 5000 sampled orders, with a mean
 of 0.64 s and a worst of 7.8 s an order, and fa28_1/fa28_2 had orders of 2 s.
 
 **Why.** Traced over many single gentle negotiations of the fa16_1 skeleton (one pass, no
 pin landings reserved; a scratch build with the schedule read from environment knobs,
-not committed), a gentle negotiation settles in about one run in four, at any round from 6
+which is not in the repository, so these counts cannot be rerun from here), a gentle negotiation settles in about one run in four, at any round from 6
 to 64 with about the same chance each round: the last conflicts wander over the crowded
 middle of the cell (COUT, HN, CIN and H between x 3.8 and 5.2 um). The script's order
 hardly matters (over 4526 orders, 23 % settled; 30 % with A first, 17 % with A last, no
@@ -557,16 +561,17 @@ orders (`ROUTE_ORDERS_PEER_STRIDE=50`).
 | xnx8_1 | 6 | 56 | maze | 56/56 (100.0 %) | 23.81 | 8.0 | 1.96 | 31.0 | 1.00 |
 | xnx8_1 | 6 | 56 | track | 0/56 (0.0 %) | - | - | 7.02 | 11.0 | 3.59 |
 
-- Every order routes on every lab skeleton: all of them up to 8 nets (40320 of cplsum_1,
-  mux2i_1 and xnx2_1) and all 5000 sampled orders of fa16_1, fa28_1 and fa28_2. Each routed
-  order passed the independent checker.
-- Every order took under 1 s: the slowest was a fa16_1 order at 773 ms (mean 215 ms, was 638
+- Every order of every lab skeleton of up to 8 nets routes (all 40320 of cplsum_1, mux2i_1
+  and xnx2_1), and so does each of the 5000 fixed random orders run of each full adder: 5000
+  of fa16_1's 362 880 orders (9 nets) and 5000 of the 6 227 020 800 of fa28_1 and of fa28_2
+  (13 nets); their other orders were not run. Each routed order passed the independent checker.
+- Every order run took under 1 s: the slowest was a fa16_1 order at 773 ms (mean 215 ms, was 638
   ms with a worst of 7.8 s in part e), then fa28_1 590 ms and fa28_2 581 ms (means 120 and
   99 ms); every lab of up to 8 nets stayed under 111 ms. These are wall times on a loaded
   machine, three orders at a time.
 - Wirelength of the labs up to 8 nets is unchanged to the last digit; fa16_1's mean
   is 52.44 um (53.09 in part e), fa28_1 63.67 (63.75), fa28_2 67.20 (67.02).
-- The xnx2_1 shared-tail variant at 12 sites (part c of the issue) still does not route with
+- The xnx2_1 shared-tail variant at 12 sites still does not route with
   these restarts (`tests/cases/xnx2_1/shared_tail_12` still fails the build, P/Q and X/XN
   sharing), as the exact check of its routing grid in that case's README predicts (missed:
   xnx2_1 shared-tail variant in 12 sites).
