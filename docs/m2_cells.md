@@ -68,7 +68,7 @@ Two things showed up on the way:
   the damaged run, so it is left out, and the block keeps tgmaj_1 last (missed: LEF antenna data on every signal pin).
 - A cell whose gate-contact row sits off the library's 1.36 um (xnx8_1 with 0.90 um
   pfets had it at 1.245 um) leaves an NPC neck beside its neighbour (npc.1 in the block).
-  On this branch the new cells keep the row at 1.36 um. The abutment rule (issue 10) on
+  On this branch the new cells keep the row at 1.36 um. The abutment rule on
   main now draws a fixed NPC band, which also caps nfets at 0.65 um; the new cells keep
   to that cap (lvt pass nfets 0.50 um).
 - When this branch meets main's abutment rule, `Layout::edge_rule_breaks` will reject
@@ -226,7 +226,7 @@ cells/fa16_1 with that order, then `gatelabs signoff`, under build/): routed, Ma
 0 between taps and in the array, LVS unique.
 
 
-## fa16_1 PDP: where the energy and the delay go (issue 13)
+## fa16_1 PDP: where the energy and the delay go
 
 Goal: PDP <= 0.6 x kit fa_1 on the M2 adder bench (tt 1.8 V 27 C) and correct at every
 sweep point. Before: 508.3 ps x 2.033 uW = 1.033 fJ, 0.88 x fa_1's 1.178 fJ. **After: the
@@ -235,16 +235,17 @@ adders`, extracted layout; that layout's committed sweep read 486.6 ps x 2.044 u
 **Now, re-routed by the negotiated router's restarts (d8fbde8; still 18 devices and 16 sites):
 478.4 ps x 2.042 uW = 0.9771 fJ, 0.83 x** (`make adders`, [m2.md](m2.md)). 0.6 x was not
 reached (missed: fa16_1 PDP <= 0.6 x kit fa_1); below is why. The analysis and candidates below were measured on earlier routings.
-Those figures are the cell supply's alone. Since issue 25 the bench also counts the energy
+Those figures are the cell supply's alone. The bench now also counts the energy
 each cell draws through its input pins and judges the goal on the total (supply + inputs):
 478.4 ps x 4.709 uW = 2.253 fJ, 0.92 x fa_1's 558.0 ps x 4.390 uW = 2.450 fJ, fa16_1's inputs
 drawing 2.667 uW against fa_1's 2.279 uW (`make adders` at 04e9b3b, 2026-12-18 04:07 UTC;
 [m2.md](m2.md)). The candidates below were ranked on supply power only.
 
-Method. A script (not committed) wrote the bench's deck (two kit inv_1 per input and as
-the load, 56 transitions, 10 ns slots, the cell on its own supply) around any subckt and
-measured it as `src/adderbench/measure.rs` does; on the extracted R+C netlist it gave
-508.4 ps / 2.034 uW like `gatelabs adders`. Candidates were ranked by editing devices in
+Method. A script wrote the bench's deck (two kit inv_1 per input and as the load, 56
+transitions, 10 ns slots, the cell on its own supply) around any subckt and measured it as
+`src/adderbench/measure.rs` does; on the extracted R+C netlist it gave 508.4 ps / 2.034 uW
+like `gatelabs adders`. That script is not in the repository, so the energy and delay splits
+and the candidates' figures below cannot be rerun from here. Candidates were ranked by editing devices in
 the extracted netlist (widths with ad/as/pd/ps scaled; devices removed or added). The
 schematic (`.cdl`, no parasitics, no diffusion areas) is no use for this: it gives 298 ps
 and 1.16 uW, about half of both.
@@ -389,7 +390,7 @@ holds them equal to a characterization of the cell as drawn
   below the row of gate contacts, the one above it, and met1 over the row), so fa28_1 (A,
   B, CIN, CN in the middle) and fa16_1 (H, HN, CIN, A, B) could not route, and that the
   generator had to add lanes. The placements were not changed, and the negotiated router
-  (branch `router`, issue 11) routes all three: a random search over net orders with
+  (branch `router`) routes all three: a random search over net orders with
   three cost settings (`met1=0`; `met1=1 share=300 growth=130`; `met1=2 bend=30`) found a
   routing for each in its first few minutes. The maze router had found none in the
   earlier session's few hundred orders, nor in 180 order/cost trials in this session

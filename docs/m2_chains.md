@@ -2,7 +2,7 @@
 
 An adder cell is judged by how it behaves when a real router has wired it into a chain: 4- and
 8-bit ripple-carry adders, placed and routed by OpenROAD, signed off, then simulated after routing.
-The chains live in `blocks/chains/` (issue 14). `make chains` runs every block and compares each
+The chains live in `blocks/chains/`. `make chains` runs every block and compares each
 chain's report with its committed copy in `blocks/chains/<chain>/`, as `make test` does for the
 4-bit block; `make blocks-refresh` replaces those copies, writes the tables below and copies the
 chain table into `docs/m2.md` (its section "Ripple-carry chains", whose markers `make adders` keeps).
@@ -10,7 +10,7 @@ chain table into `docs/m2.md` (its section "Ripple-carry chains", whose markers 
 ## What is run, per block
 
 `blocks/chains/flow.py` builds the chain `ripple<n>_<cell>` from each line of `blocks/chains/chains.txt`,
-and routes every n-bit chain side by side in one block, `ripple<n>_chains` (issue 24: one ORFS run,
+and routes every n-bit chain side by side in one block, `ripple<n>_chains` (one ORFS run,
 one sign-off and one OpenSTA session per corner for all chains of a width, instead of one each):
 
 1. a structural netlist holding, per chain, `<cell>_A0..A<n-1>, <cell>_B.., <cell>_CIN ->
@@ -95,7 +95,10 @@ Its carry is faster: the falling carry, the slower edge of both, takes 372 ps pe
 fa_1's 449 (-17 %) and 574 against 739 ps at ss (-22 %); 8 bits 2986 against 3553 ps at tt. Energy
 per addition is about the same at 4 bits (173 against 175 fJ at tt), 10 % higher at 8 bits (random
 vectors). Figures from `make chains` on the cells re-routed by the two-schedule router.
-Both chains are correct on every vector at both corners.
+Both chains' outputs equal the Verilog model on each of the 103 vectors simulated (the
+three carry-propagate vectors and 100 random ones; `blocks/chains/ripple<n>_<cell>/report.txt`, "0 outputs
+differ from the model") at both corners: 103 of the 512 input vectors of a 4-bit chain and of
+the 131 072 of an 8-bit one; the others were not simulated.
 
 fa16_1 (18 devices, 16 sites, TG carry that is never restored) is listed as `fa16_1 4` and
 `fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4` (every row above is from one full `make chains` run).
@@ -121,8 +124,8 @@ load average given).
 | ripple4_fa_1, S1/S2 swapped | 139 s | 231 s | 555 s |
 | ripple4_fa28_1, SUM LEF pin moved (stops after sign-off) | - | 83 s | 115 s |
 
-Since issue 24 the three 4-bit chains are one block, `ripple4_chains`: pinned to cores 4,5 with
-`--nproc 2` at load 6-9, 268 s wall and 459 s CPU against 387 s and 581 s for the three blocks
+The three 4-bit chains are now one block, `ripple4_chains`: pinned to cores 4,5 with `--nproc 2`
+at load 6-9 it took 268 s wall and 459 s CPU against 387 s and 581 s for the three blocks
 above run one after the other on the same cores just before (ORFS 81 s against 77 + 51 + 51 s; the
 per-chain parts of the shared block's extraction are larger, ripple4_fa_1's RC netlist 8471
 resistors against 5102 alone, yet its 103-vector runs took 56-59 s as before).
