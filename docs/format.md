@@ -53,7 +53,7 @@ the gate pitch (0.24 um) from 0.28 um on.
 
 This cell and the tristate-buffer and low-threshold examples further down build, route, and pass `gatelabs signoff`
 (Magic `drc(full)` and the kit's KLayout deck between taps and in an abutment array,
-netgen LVS against a hand-written netlist, the abutment screen against every kit cell).
+netgen LVS against the cell's reference netlist (its `.cdl`), the abutment screen against every kit cell).
 
 ## The symbolic source (`.sym`)
 

@@ -50,7 +50,7 @@ read `build/lib/gatelabs__<corner>.lib` (with level shifters, the library of the
 cells/* --out build/lib`, `src/views/cell_libs.rs`) and not committed: the writer's header for the
 union of the cells' supplies and table sizes, then the cell groups sorted by name. That's the
 same text the characterizer writes for all cells at once. The merge checks that each header is
-the writer's (naming file and line if one was hand-edited) and that its one cell is the
+the writer's (naming file and line where one differs from it) and that its one cell is the
 folder's; a cell folder without a corner's file fails the merge, which names every missing file.
 `gatelabs liberty-split build/lib/gatelabs__<corner>.lib` takes a merged library (and a
 `.passgate.json` beside it) apart into the cell folders again.
@@ -132,7 +132,7 @@ every shifter at tt_027C_1v80 and ss_125C_1v60 at each VDDL and compares with th
 re-simulates one arc per shifter and VDDL at tt, reads every committed file (cells/ must hold
 exactly the expected ones) with OpenSTA, OpenROAD and liberty-db, and fails a copy cut short,
 missing a brace, with a table renamed or a number garbled, or missing; every VDDL library maps
-VDDL at its value and carries the signal levels above. The regression case of issue 25
+VDDL at its value and carries the signal levels above. The regression case of the per-VDDL libraries
 simulates lsup_1 at tt with VDDL 1.0 V by a deck of its own: cell_rise and cell_fall at [3][3]
 agree with `lsup_1__tt_027C_1v80_vddl1v00.lib` within 0.2 % (limit 5 %), while the library of
 VDDL = VPWR (what `lsup_1__tt_027C_1v80.lib` held) is 57.6 % and 74.2 % short (on the C-only

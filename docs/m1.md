@@ -25,7 +25,7 @@ with our characterizer (`src/charz`), on the same bench and at the same corner. 
 - **Sources**:
   - *post-layout*: each cell's committed `cells/<cell>/<cell>__tt_027C_1v80.lib`, characterized on the Magic
     extraction. That netlist has diffusion areas/perimeters and parasitic C, but no R.
-  - *schematic*: our hand-written `.cdl` (transistors only).
+  - *schematic*: the cell's reference netlist, its `.cdl` (transistors only).
   - *kit spice*: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`.
 
 ## Table
@@ -143,7 +143,7 @@ cell out: with CIN falling and H = 0, S took about 3 ns or never fell below 20 %
     0.42/0.42.
   - The two breaks of the n row leave exactly the two free gate columns the cross-coupled loads need.
     The failures are routing, not placement.
-  - Again with the negotiated router (issue 11): all 256 12-site placements (mirror images once) at
+  - Again with the negotiated router: all 256 12-site placements (mirror images once) at
     0.60/0.64 and 0.42/0.42, and 5 random orders and costs on 78 of them, routed none. An exact
     SAT model of the routing grid has no wiring for the three closest placements (each net kept
     within a gate pitch of its pads), while it does for the 14-site reference. The closest is a

@@ -107,9 +107,9 @@ swings. Run: `cargo bench --bench measure -- model_cells` (about 7 minutes).
 
 So with `libs.tech/ngspice` our cells are about 9-10 % *faster* at tt (median delay ratio
 0.90-0.91, transition 0.88-0.92), 3-9 % slower at ss -40 C and 17-23 % faster at ff 125 C.
-The issue that asked for this comparison reported the opposite sign at tt (7-11 % more
-delay with `libs.tech/ngspice`); these runs, with only the model lines swapped in our own
-decks, do not reproduce that sign.
+This comparison was made to check a reported opposite sign at tt (7-11 % more delay with
+`libs.tech/ngspice`, a figure not measured here); these runs, with only the model lines swapped
+in our own decks, do not reproduce that sign.
 
 ## Fast loading, same results
 

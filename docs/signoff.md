@@ -319,7 +319,8 @@ Until then each group was an ORFS run and a sign-off of its own: 184.5 s wall fo
 (PASS), against 100.7 s for the one block (PASS; ORFS 80.6 s, of it routing 36 s), both pinned
 to two cores (load average about 4 from other work on the machine).
 
-Until issue 38 the flow also ran the row check on a copy of the DEF with each group's second cell
+Until the planted faults became files under tests/faults/ ("Planted faults: the one list" below), the
+flow also ran the row check on a copy of the DEF with each group's second cell
 a site to the right (the `moved` lines above), and a damaged copy, `run.sh abutted-damaged`
 (`--damage-npc mux2i_1`), was a run of its own with the first group only (the first 5 cells); it
 moved mux2i_1's NPC band 0.2 um up (1.175-1.545 um,
