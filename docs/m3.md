@@ -1,7 +1,14 @@
 # M3: domain-crossing cells (double height, VDDL on met2)
 
 Measured on this machine with the tools of `/work/shared/notes/toolchain.md`. Every number
-below comes from a run of the commands named beside it; nothing is estimated.
+below comes from a run of the command named beside it, none is estimated; not every one was
+run again on the cells as they are now. Rerun: the three tables between the `make crossing`
+markers, by `taskset -c 4,5 make crossing` on the tree of 977e881, 2026-12-18 13:29-13:31 UTC
+(PASS, 121 s wall), which wrote them back unchanged from 6b433c8, where they were first
+written. Not rerun for this page, each holding for the run it names: the sign-off table (its
+run is not named here), the end-of-hold currents in "Why a rest window", the damaged and
+diode-load copies' currents, the Liberty ratios at VDDL 1.0 V, the domains block's timing
+(0099e2b), its planted faults (2a78b94) and run times, and lsiso_1's first layout and its fix.
 
 ## The double-height template
 
@@ -45,7 +52,7 @@ inverter runs on VPWR does not match (VDDL is told apart); a poly strip just bel
 cell edge, which meets nothing between taps (KLayout clean there), fails both decks beside
 the kit rows; narrowed input nfets fail the contention sweep.
 
-Routing: every M3 cell's script says `router negotiated` (issue 11; they used `maze`).
+Routing: every M3 cell's script says `router negotiated` (they used `maze` before).
 isohi_1, isolo_1 and lsdn_1 come out byte-identical; lsup_1, lsup_2 and lsiso_1 were
 re-routed (a few li1/met1 jogs move), signed off again (Magic 0 / kit deck 0 in all three
 placements, LVS unique, abutment screen 0 of 7136 junctions with ha_1), re-characterized at
@@ -55,8 +62,8 @@ the nine corners, and the crossing tables below re-run on them.
 
 `make crossing` (`gatelabs crossing cells/lsup_1 cells/lsup_2 cells/lsiso_1 cells/lsdn_1
 --kit sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 --report docs/m3.md`, `src/crossing.rs`)
-writes the three crossing tables of this document between their markers; they are not edited
-by hand. Our cells run on their extracted netlist with R and C (Magic extresist), the kit
+writes the three crossing tables of this document between their markers, replacing what
+stood there. Our cells run on their extracted netlist with R and C (Magic extresist), the kit
 cell on its schematic CDL (the kit's extracted SPICE of this cell leaves part of its ground
 unnamed). VPWR (VDDH) 1.8 V at every corner, 5 fF on X, A a 20 ps step from 0 to its
 domain's supply (VDDL for the up-shifters, VDDH for lsdn_1) and back; lsiso_1 holds SLEEP
@@ -205,8 +212,8 @@ Each shifter is characterized at every VDDL of the sweep above that the corner's
 (1.0-1.8 V at tt and ff, 1.0-1.6 V at ss), one library per corner and VDDL,
 `cells/<cell>/<cell>__<corner>_vddl<volts>.lib`, with `voltage_map ("VDDL", <volts>)`, the
 inputs of the VDDL domain driven from 0 to VDDL and every threshold at its own pin's supply
-(docs/liberty.md, "Level shifters: one library per VDDL"). Until issue 25 it was characterized
-at VDDL = VPWR only, like the kit (LOWLVPWR = 1.8 V in its tt library): at tt, the smallest
+(docs/liberty.md, "Level shifters: one library per VDDL"). Before these per-VDDL libraries a
+shifter was characterized at VDDL = VPWR only, like the kit (LOWLVPWR = 1.8 V in its tt library): at tt, the smallest
 slew and load, lsup_1's delays at VDDL 1.0 V are 4.9 (rise) and 5.6 (fall) times those at 1.8 V. OpenSTA reads
 every file (tests/integration/views_libs.rs).
 
@@ -269,7 +276,7 @@ Sign-off of `6_final.gds` (the CI run, without lsiso_1, see below): router DRC 0
 powered netlist with our cells' CDLs and the kit SPICE; VDDL is a port and a net of its own on
 both sides (3 of 3 VDDL pins on net VDDL).
 
-Planted faults (issue 38): the flow plants none and judges what it is given. Its four faults are
+Planted faults: the flow plants none and judges what it is given. Its four faults are
 files under `tests/faults/` with entries in `tests/faults/faults.toml` (section blocks/domains);
 `tests/faults/run.py` plants each in a copy and runs the flow on it. Three target a copy of a
 finished `run.sh test` run (`from`: `build/blocks/domains/test`) and are judged together, with no
@@ -295,8 +302,8 @@ Run `.venv/bin/python tests/faults/run.py domains-lef domains-routed --nproc 2` 
   (li.6, the landing's li1 pad alone), the kit deck 1 (li.6), netgen lvs `Netlists do not match`,
   `gatelabs__lsup_1_0/X` unmatched.
 
-Each fault file made to change nothing, one at a time (not committed, same day), made the harness
-report that fault `NOT caught` (`RESULT: FAIL`), the other faults of its run still caught.
+Each fault file made to change nothing, one at a time (the emptied files are not in the
+repository; same day), made the harness report that fault `NOT caught` (`RESULT: FAIL`), the other faults of its run still caught.
 
 Time, pinned to two cores (shared machine under load): 163 s without lsiso_1 when first measured
 (`taskset -c 0,1`; 147 s again before the lsiso_1 fix), with lsiso_1 119 s (`taskset -c 0,1`,
