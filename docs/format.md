@@ -325,8 +325,10 @@ again from scratch, up to five times, each time in an order of the router's own 
 sorted by name, then shuffled by a fixed seed for that restart), which does not depend on
 `order`: every script order that gets that far routes the same way. `order` only decides
 which net is routed first within a round of the first two negotiations: it can change the
-wiring, but not whether a lab cell routes (docs/bench/routers.md: every order of every lab
-reference placement of up to 8 nets routes, and all 5000 sampled orders of each full adder). `maze` (Lee/A*) routes the nets
+wiring, and in every order run it did not change whether a lab cell routes
+(docs/bench/routers.md, part f: every order of every lab reference placement of up to 8 nets
+routes, and so does each of the 5000 orders sampled of each full adder, of fa16_1's 362 880
+and of the 6 227 020 800 of fa28_1 and fa28_2; their other orders were not run). `maze` (Lee/A*) routes the nets
 one after another in `order`; a net blocked by earlier wires rips them up a few times, so
 the order decides whether the cell routes. `track` puts each net on one horizontal track
 with vertical drops. The independent legality checker verifies every router's result
