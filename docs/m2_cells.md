@@ -228,8 +228,8 @@ cells/fa16_1 with that order, then `gatelabs signoff`, under build/): routed, Ma
 
 ## fa16_1 PDP: where the energy and the delay go
 
-Goal: PDP <= 0.6 x kit fa_1 on the M2 adder bench (tt 1.8 V 27 C) and correct at every
-sweep point. Before: 508.3 ps x 2.033 uW = 1.033 fJ, 0.88 x fa_1's 1.178 fJ. **After: the
+Goal: PDP <= 0.6 x kit fa_1 on the M2 adder bench (tt 1.8 V 27 C; docs/spec.toml `fa16_1_pdp`)
+and correct at every sweep point (specification, section 5.3). Before: 508.3 ps x 2.033 uW = 1.033 fJ, 0.88 x fa_1's 1.178 fJ. **After: the
 pfet stack widened from 0.64 to 0.68 um, 486.7 ps x 2.036 uW = 0.991 fJ, 0.84 x** (`gatelabs
 adders`, extracted layout; that layout's committed sweep read 486.6 ps x 2.044 uW = 0.9949 fJ).
 **Now, re-routed by the negotiated router's restarts (d8fbde8; still 18 devices and 16 sites):
