@@ -1,14 +1,15 @@
 # M3: domain-crossing cells (double height, VDDL on met2)
 
 Measured on this machine with the tools of `/work/shared/notes/toolchain.md`. Every number
-below comes from a run of the command named beside it, none is estimated; not every one was
-run again on the cells as they are now. Rerun: the three tables between the `make crossing`
-markers, by `taskset -c 4,5 make crossing` on the tree of 977e881, 2026-12-18 13:29-13:31 UTC
-(PASS, 121 s wall), which wrote them back unchanged from 6b433c8, where they were first
-written. Not rerun for this page, each holding for the run it names: the sign-off table (its
-run is not named here), the end-of-hold currents in "Why a rest window", the damaged and
-diode-load copies' currents, the Liberty ratios at VDDL 1.0 V, the domains block's timing
-(0099e2b), its planted faults (2a78b94) and run times, and lsiso_1's first layout and its fix.
+below comes from a run, none is estimated; not every one was run again on the cells as they
+are now. Rerun: the three tables between the `make crossing` markers, by `taskset -c 4,5 make
+crossing` at 0821933 (the code of 977e881; only documents changed since), 2026-12-18
+13:29-13:31 UTC (PASS, 121 s wall), which wrote them back unchanged from 6b433c8, where they
+were first written. Not rerun for this page, each holding for the run it names: the sign-off
+table (its run is not named here: run not recorded), the end-of-hold currents in "Why a rest
+window", the damaged and diode-load copies' currents, the Liberty ratios at VDDL 1.0 V, the
+domains block's timing (0099e2b), its planted faults (2a78b94) and run times, and lsiso_1's
+first layout and its fix.
 
 ## The double-height template
 
