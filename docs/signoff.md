@@ -1,8 +1,8 @@
 # Sign-off of every cell
 
-Output of `make check` (`gatelabs signoff cells/*`) on 2026-12-16, Magic 8.3.629, KLayout 0.30, netgen 1.5.321
-(eight shared cores under load from other jobs; the previous run on this page showed 4-5 s per
-DRC stage):
+Run: `taskset -c 6,7 make check` (`gatelabs signoff cells/*` on all sixteen cells, after `make cells`),
+commit ba62825 (cells and source as at 977e881), 2026-12-18 13:29-13:33 UTC, 218 s wall on two
+cores with other jobs on four of the machine's other cores; Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321.
 
 ```
 cplsum_1: PASS
@@ -11,16 +11,108 @@ cplsum_1: PASS
   DRC Magic, abutment array    clean (0 errors)
   DRC KLayout, abutment array  clean (0 errors)
   LVS                          final result: Circuits match uniquely.
-  XOR vs kit                   unique: closest of 46 same-size kit cells is sky130_fd_sc_hd__a31o_1 (7.247 um2 XOR)
-  stage times                  DRC between taps 25.1s, DRC abutment array 18.6s, extract+LVS 1.0s, XOR 0.4s
+  XOR vs kit                   unique: closest of 12 same-size kit cells is sky130_fd_sc_hd__or4b_4 (16.378 um2 XOR)
+  stage times                  DRC between taps 5.2s, DRC abutment array 4.5s, extract+LVS 0.3s, XOR 0.2s
+fa16_1: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: closest of 17 same-size kit cells is sky130_fd_sc_hd__dfxtp_1 (22.894 um2 XOR)
+  stage times                  DRC between taps 4.2s, DRC abutment array 5.1s, extract+LVS 0.4s, XOR 0.2s
+fa28_1: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: closest of 17 same-size kit cells is sky130_fd_sc_hd__dfxtp_2 (23.440 um2 XOR)
+  stage times                  DRC between taps 4.9s, DRC abutment array 4.9s, extract+LVS 0.4s, XOR 0.2s
+fa28_2: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: closest of 10 same-size kit cells is sky130_fd_sc_hd__mux4_2 (22.821 um2 XOR)
+  stage times                  DRC between taps 4.7s, DRC abutment array 4.7s, extract+LVS 0.4s, XOR 0.2s
+ha_1: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: closest of 12 same-size kit cells is sky130_fd_sc_hd__lpflow_inputisolatch_1 (16.600 um2 XOR)
+  stage times                  DRC between taps 4.3s, DRC abutment array 4.5s, extract+LVS 0.3s, XOR 0.2s
+isohi_1: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  DRC Magic, beside kit rows   clean (0 errors)
+  DRC KLayout, beside kit rows clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: no kit cell has this size
+  stage times                  DRC between taps 4.3s, DRC abutment array 4.3s, DRC beside kit rows 4.3s, extract+LVS 0.3s, XOR 0.2s
+isolo_1: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  DRC Magic, beside kit rows   clean (0 errors)
+  DRC KLayout, beside kit rows clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: no kit cell has this size
+  stage times                  DRC between taps 4.6s, DRC abutment array 4.4s, DRC beside kit rows 4.2s, extract+LVS 0.4s, XOR 0.2s
+lsdn_1: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  DRC Magic, beside kit rows   clean (0 errors)
+  DRC KLayout, beside kit rows clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: closest of 3 same-size kit cells is sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (29.367 um2 XOR)
+  stage times                  DRC between taps 4.5s, DRC abutment array 4.6s, DRC beside kit rows 4.6s, extract+LVS 0.3s, XOR 0.2s
+lsiso_1: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  DRC Magic, beside kit rows   clean (0 errors)
+  DRC KLayout, beside kit rows clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: no kit cell has this size
+  stage times                  DRC between taps 5.3s, DRC abutment array 4.5s, DRC beside kit rows 4.3s, extract+LVS 0.4s, XOR 0.2s
+lsup_1: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  DRC Magic, beside kit rows   clean (0 errors)
+  DRC KLayout, beside kit rows clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: no kit cell has this size
+  stage times                  DRC between taps 4.4s, DRC abutment array 4.7s, DRC beside kit rows 5.0s, extract+LVS 0.4s, XOR 0.2s
+lsup_2: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  DRC Magic, beside kit rows   clean (0 errors)
+  DRC KLayout, beside kit rows clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: no kit cell has this size
+  stage times                  DRC between taps 4.6s, DRC abutment array 4.9s, DRC beside kit rows 4.5s, extract+LVS 0.3s, XOR 0.2s
 mux2i_1: PASS
   DRC Magic, between taps      clean (0 errors)
   DRC KLayout, between taps    clean (0 errors)
   DRC Magic, abutment array    clean (0 errors)
   DRC KLayout, abutment array  clean (0 errors)
   LVS                          final result: Circuits match uniquely.
-  XOR vs kit                   unique: closest of 43 same-size kit cells is sky130_ef_sc_hd__fill_8 (8.713 um2 XOR)
-  stage times                  DRC between taps 22.4s, DRC abutment array 20.3s, extract+LVS 0.9s, XOR 0.7s
+  XOR vs kit                   unique: closest of 43 same-size kit cells is sky130_ef_sc_hd__fill_8 (9.310 um2 XOR)
+  stage times                  DRC between taps 4.3s, DRC abutment array 4.4s, extract+LVS 0.3s, XOR 0.2s
 tg_1: PASS
   DRC Magic, between taps      clean (0 errors)
   DRC KLayout, between taps    clean (0 errors)
@@ -28,38 +120,58 @@ tg_1: PASS
   DRC KLayout, abutment array  clean (0 errors)
   LVS                          final result: Circuits match uniquely.
   XOR vs kit                   unique: closest of 16 same-size kit cells is sky130_fd_sc_hd__fill_4 (2.782 um2 XOR)
-  stage times                  DRC between taps 20.0s, DRC abutment array 18.7s, extract+LVS 1.4s, XOR 0.4s
+  stage times                  DRC between taps 4.3s, DRC abutment array 4.3s, extract+LVS 0.5s, XOR 0.2s
 tgmaj_1: PASS
   DRC Magic, between taps      clean (0 errors)
   DRC KLayout, between taps    clean (0 errors)
   DRC Magic, abutment array    clean (0 errors)
   DRC KLayout, abutment array  clean (0 errors)
   LVS                          final result: Circuits match uniquely.
-  XOR vs kit                   unique: closest of 19 same-size kit cells is sky130_fd_sc_hd__or2_0 (4.792 um2 XOR)
-  stage times                  DRC between taps 19.8s, DRC abutment array 22.4s, extract+LVS 1.4s, XOR 0.6s
+  XOR vs kit                   unique: closest of 19 same-size kit cells is sky130_fd_sc_hd__or2_0 (5.100 um2 XOR)
+  stage times                  DRC between taps 4.3s, DRC abutment array 4.5s, extract+LVS 0.3s, XOR 0.2s
 xnx2_1: PASS
   DRC Magic, between taps      clean (0 errors)
   DRC KLayout, between taps    clean (0 errors)
   DRC Magic, abutment array    clean (0 errors)
   DRC KLayout, abutment array  clean (0 errors)
   LVS                          final result: Circuits match uniquely.
-  XOR vs kit                   unique: closest of 12 same-size kit cells is sky130_fd_sc_hd__a22o_4 (20.806 um2 XOR)
-  stage times                  DRC between taps 19.5s, DRC abutment array 20.6s, extract+LVS 1.6s, XOR 0.3s
-checking abutment of 5 cells
+  XOR vs kit                   unique: closest of 12 same-size kit cells is sky130_fd_sc_hd__dlclkp_1 (20.645 um2 XOR)
+  stage times                  DRC between taps 4.3s, DRC abutment array 4.8s, extract+LVS 0.4s, XOR 0.2s
+xnx8_1: PASS
+  DRC Magic, between taps      clean (0 errors)
+  DRC KLayout, between taps    clean (0 errors)
+  DRC Magic, abutment array    clean (0 errors)
+  DRC KLayout, abutment array  clean (0 errors)
+  LVS                          final result: Circuits match uniquely.
+  XOR vs kit                   unique: closest of 35 same-size kit cells is sky130_fd_sc_hd__mux2_1 (10.252 um2 XOR)
+  stage times                  DRC between taps 5.2s, DRC abutment array 4.4s, extract+LVS 0.5s, XOR 0.2s
+checking abutment of 16 cells
 abutment: PASS
-  screen                       0 of 8940 junctions fail (442 kit cells, 428 with NPC near an edge; edge profiles: hvtp 2, lvtn 1, npc 23, nsdm 5, nwell 7, psdm 19)
-    left\right    cplsum_1   mux2i_1      tg_1   tgmaj_1    xnx2_1
-    cplsum_1             0         0         0         0         0
-    mux2i_1              0         0         0         0         0
-    tg_1                 0         0         0         0         0
-    tgmaj_1              0         0         0         0         0
-    xnx2_1               0         0         0         0         0
-    kit junctions failing: cplsum_1 0/1768, mux2i_1 0/1768, tg_1 0/1768, tgmaj_1 0/1768, xnx2_1 0/1768
-  pair layout                  25 own pairs, 22 kit cells: 1074 instances in 54 rows, 74.5 x 146.9 um
+  screen                       0 of 29312 junctions fail (442 kit cells, 428 with NPC near an edge; edge profiles: hvtp 2, lvtn 1, npc 23, nsdm 5, nwell 7, psdm 19)
+    left\right    cplsum_1    fa16_1    fa28_1    fa28_2      ha_1   isohi_1   isolo_1    lsdn_1   lsiso_1    lsup_1    lsup_2   mux2i_1      tg_1   tgmaj_1    xnx2_1    xnx8_1
+    cplsum_1             0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    fa16_1               0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    fa28_1               0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    fa28_2               0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    ha_1                 0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    isohi_1              0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    isolo_1              0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    lsdn_1               0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    lsiso_1              0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    lsup_1               0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    lsup_2               0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    mux2i_1              0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    tg_1                 0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    tgmaj_1              0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    xnx2_1               0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    xnx8_1               0         0         0         0         0         0         0         0         0         0         0         0         0         0         0         0
+    kit junctions failing: cplsum_1 0/1768, fa16_1 0/1768, fa28_1 0/1768, fa28_2 0/1768, ha_1 0/1768, isohi_1 0/1768, isolo_1 0/1768, lsdn_1 0/1768, lsiso_1 0/1768, lsup_1 0/1768, lsup_2 0/1768, mux2i_1 0/1768, tg_1 0/1768, tgmaj_1 0/1768, xnx2_1 0/1768, xnx8_1 0/1768
+  edge classes                 16 for 16 cells: [cplsum_1] [fa16_1] [fa28_1] [fa28_2] [ha_1] [isohi_1] [isolo_1] [lsdn_1] [lsiso_1] [lsup_1] [lsup_2] [mux2i_1] [tg_1] [tgmaj_1] [xnx2_1] [xnx8_1]
+  pair layout                  16 classes, 256 own pairs, 22 kit cells: 7676 instances in 148 rows, 305.0 x 402.6 um
   DRC Magic, pairs             clean (0 errors)
   DRC KLayout, pairs           clean (0 errors)
-  stage times                  screen 4.2s, layout 0.4s, Magic 5.9s, KLayout 10.6s
-sign-off: all 5 cells pass, abutment included
+  stage times                  screen 1.1s, layout 0.3s, Magic 118.4s, KLayout, hierarchical (beside Magic) 85.8s
+sign-off: all 16 cells pass, abutment included
 ```
 
 ## LVS against each CDL, and at netgen's tolerance
