@@ -16,11 +16,18 @@ gatelabs::models::write_spiceinit(&run_dir)?;
 
 The kit ships two model sets for ngspice:
 
+Runs: the load times are ngspice's wall time of the probe deck (`tests/integration/model_probe.rs`:
+the kit inv_1 and five devices; on the fast lines below the whole run takes 0.24-0.35 s) with the
+whole corner wrapper, the combined one from `cargo test --release --test integration models::fast
+-- --nocapture` (tt and ss -40 C) and the `libs.tech/ngspice` one from `cargo bench --bench measure
+-- model_devices` (tt, ss -40 C, ff 125 C), both at daaf210, 2026-12-18 13:38-13:41 UTC, `taskset
+-c 6,7`, the machine's load 10-12 on 8 cores.
+
 | | `libs.tech/combined/sky130.lib.spice` | `libs.tech/ngspice/sky130.lib.spice` |
 |---|---|---|
 | FET models | `continuous/models_fet.spice`: models re-fitted so parameters are continuous in W and L (`nshort_model.*` bins per device, `delvto` expressions, default `nrd = nrs = 0.14/w`) | `libs.ref/sky130_fd_pr/spice/sky130_fd_pr__<dev>__<corner>.pm3.spice`: the original SkyWater BSIM4 models, binned ("micro-binned": accurate at the characterized W/L) |
 | Corner wrapper | `parameters_fet_<corner>.spice` + models | `corners/<corner>.spice` including a file per device |
-| Load time (tt, whole wrapper) | 3.2-4.6 s | 11-44 s (depending on machine load) |
+| Load time (whole wrapper) | 4.47 s at tt, 4.38 s at ss -40 C | 19.4 s at tt, 16.5 s at ss -40 C, 17.3 s at ff 125 C |
 
 We use **combined**. Reasons, each checked here:
 
@@ -35,6 +42,10 @@ We use **combined**. Reasons, each checked here:
 
 ## Not the same models, and not a setting
 
+Run: `cargo bench --bench measure -- model_devices` at daaf210, 2026-12-18 13:38:55-13:40:05 UTC
+(`taskset -c 6,7`, 69.6 s wall with the bench's build, load 11-12 on 8 cores): the currents below are
+the table's under "Measured comparison".
+
 They differ in two ways, both in the model text, not in an ngspice option:
 
 - **Different model cards.** At w = 1 um, l = 0.15 um the continuous nfet equals the
@@ -42,11 +53,16 @@ They differ in two ways, both in the model text, not in an ngspice option:
   (0.50099 mA both, tt), but at other sizes the fits differ (w = 0.65: 0.31192 vs 0.33461 mA).
 - **Source/drain series resistance.** The continuous subckt defaults `nrd = nrs = 0.14/w`
   squares, which Magic's extraction does not override; the micro-binned subckt defaults 0.
-  That alone lowers the continuous saturation current by 5-7 % (column "nrd=nrs=0").
+  That alone lowers the continuous saturation current by 4.7-7.1 % (column "nrd=nrs=0"; 5.1-7.1 %
+  at tt and ss -40 C).
 
 Both sets' ngspice options are the same (`.option scale=1.0u`, the kit's `spinit`).
 
 ## Measured comparison
+
+Run: `cargo bench --bench measure -- model_devices` at daaf210, 2026-12-18 13:38:55-13:40:05 UTC
+(`taskset -c 6,7`, load 11-12 on 8 cores): the table below; it gave every entry of the table as
+committed before it.
 
 Single devices (|Vgs| = |Vds| = VDD, l = 0.15 um, drain current in A) and the kit's
 `sky130_fd_sc_hd__inv_1` (its own netlist, 0.1 ns input slew, 10 fF, delays and 20-80 %
@@ -84,6 +100,15 @@ device, micro-binned, and the ratio micro-binned / continuous. Run:
 | ff_125C_1v95 | pfet_hvt w=0.64 | 1.2686e-4 | 1.3631e-4 | 1.6214e-4 | 1.278 |
 | ff_125C_1v95 | pfet_hvt w=1.00 | 1.6038e-4 | 1.6827e-4 | 2.5840e-4 | 1.611 |
 
+## Measured comparison on our cells
+
+Run not recorded: `cargo test --release --test models measure_our_cells -- --ignored --nocapture`
+(the measurement now `cargo bench --bench measure -- model_cells`) on the four cells of that time
+and their parasitic-C netlists; the figures came into this document with its first version
+(a3ac433), and the commit the run was made at and its date are not on record. Not rerun here:
+the measurement now runs every cell of the library, each level shifter at every VDDL, on the R+C
+netlists, so a rerun would not give this table's rows.
+
 Every arc simulation of our cells' characterization (7x7 grid, every sensitizing state and
 edge; extracted netlists with parasitic C), same deck with only the model lines swapped;
 ratio micro-binned / continuous, median and (min-max). The extremes come from the fastest
@@ -113,10 +138,15 @@ in our own decks, do not reproduce that sign.
 
 ## Fast loading, same results
 
+Run: `cargo test --release --test integration models::fast -- --nocapture` at daaf210, 2026-12-18
+13:40:54-13:41:05 UTC (`taskset -c 6,7`, 10.1 s wall, load 10-11 on 8 cores); the micro-binned
+lines against the `libs.tech/ngspice` wrapper from `cargo bench --bench measure -- model_devices`
+at daaf210, 2026-12-18 13:38:55-13:40:05 UTC.
+
 The kit's `.lib` wrappers load every device of the process. `spice_models` includes only
 what `nfet_01v8` and `pfet_01v8_hvt` need (parameters for the corner's process, the
 nominal resistor/capacitor parameters, `models_global.spice`, `models_fet.spice`): about
-0.25 s instead of 3.2 s for the combined wrapper, with identical results.
+0.24-0.35 s instead of 4.4-4.5 s for the combined wrapper, with identical results.
 `tests/integration/models.rs` checks this in CI at tt 27 C and ss -40 C (largest difference 0 on nine
 measured values), and checks that the micro-binned set is told apart (11.9-13.3 %). The
 equivalent fast lines for the micro-binned set (`model_lines(ModelSet::MicroBinned, ..)`,
