@@ -2,12 +2,15 @@
 
 ## On the R+C extraction (2026-12-18)
 
+Runs: `RAYON_NUM_THREADS=2 taskset -c <two cores> gatelabs characterize cells/* --corners tt,ss
+--out build/<run> --no-datasheets`, once with each characterizer of the first table below
+(f0039af; b807d15; b807d15 with `.option klu`; adf99f2 without its limit changes), 2026-12-18
+(the start and end time of each is not on record), the machine's load 6-8.5 on 8 cores.
+
 The Liberty files are characterized on Magic's R+C extraction (`extresist`, the netlist the
 grader, the adder bench and the chains simulate), in the form `views::cell::rc_netlist` gives it
 (devices in order, resistors and capacitors sorted and renumbered, capacitors between the same
-two nodes summed). Every figure here is from `gatelabs characterize cells/* --corners tt,ss
---out build/<run> --no-datasheets` with `RAYON_NUM_THREADS=2 taskset -c <two cores>` on the
-8-core machine of this session, its other cores busy with other runs (load 6-8.5), so single
+two nodes summed). The runs were on the 8-core machine of this session, its other cores busy with other runs (load 6-8.5), so single
 times move by 10-30 %; the ratio below is from runs in turn on the same two cores.
 
 | run | characterizer | CPU s (user), 16 cells at tt and ss | fa28_1 / fa28_2 job s at tt |
@@ -20,12 +23,16 @@ times move by 10-30 %; the ratio below is from runs in turn on the same two core
 On the R+C netlists a cell has two to three times the circuit equations of its C-only netlist
 (fa28_2: 415 against 185) at the same time points and Newton iterations (60 transients of fa28_2
 at tt: 18507 against 18616 accepted points, 3.5 iterations a point); with SPARSE, factoring took
-5.6 of 12.3 s of analysis against 0.5 of 4.3 s on the C-only netlist (`rusage all`). KLU's
+5.6 of 12.3 s of analysis against 0.5 of 4.3 s on the C-only netlist (`rusage all`) (run not
+recorded: ngspice's `rusage all` on fa28_2's tt deck of run A and of the C-only run, 2026-12-18;
+the command line and its start time are not on record). KLU's
 ordering removes most of that on the two mirror adders (640 to 198 s); on the smaller cells it
 gains little, and ngspice's device evaluation is then the largest share.
 
-Where the time goes, per cell and corner (`python3 scripts/charz/deck_stats.py <deck> 100`, the
-first 100 transients of each deck, one core of its own, 2026-12-18 05:55 UTC; the counters are
+Run: `python3 scripts/charz/deck_stats.py <deck> 100` on the decks `make temps` wrote at adf99f2
+and on three of run A's decks (b807d15), one core of its own, 2026-12-18 05:55 UTC.
+
+Where the time goes, per cell and corner (the first 100 transients of each deck; the counters are
 ngspice's own, the shares of the transient analysis time): on the decks of `make temps` at
 adf99f2 (KLU, the merge), and three of A's decks (SPARSE, no merge) beside them.
 
@@ -47,6 +54,11 @@ lsup_1 at one VDDL: 1 arc, 100). About 200 of a transient's time points are set 
 step (the stop time over 200) and the rest by the step control at the edges.
 
 ### Each change against the tables before it
+
+Run not recorded: `cargo run --release --example liberty_ratio -- <before> <after>` on the
+libraries of runs A, B1 and B4 above and of three more characterizer variants (the last three
+rows), 2026-12-18 (this section's heading); the commit the example ran at and the variants'
+characterization runs are not on record.
 
 `cargo run --release --example liberty_ratio -- <before> <after>` compares every number of the
 two sets of files (every table entry, pin capacitance, leakage and limit of 16 cells at tt and
@@ -70,23 +82,33 @@ by 1 %: the step is kept.
 
 ### The ratio (missed: characterization at a third of the CPU time on the R+C netlists)
 
-Old (A, b807d15) and new (adf99f2: KLU and the merge) in turn on two cores of their own
-(`taskset -c 4,5`, `RAYON_NUM_THREADS=2`), each run `gatelabs characterize cells/mux2i_1
-cells/fa16_1 cells/fa28_1 --corners tt,ss --no-datasheets` into a folder of its own, two pairs,
-2026-12-18 05:20-05:57 UTC, the machine's other six cores busy: new over old **0.58 of the CPU
+Runs: `RAYON_NUM_THREADS=2 taskset -c 4,5 gatelabs characterize cells/mux2i_1 cells/fa16_1
+cells/fa28_1 --corners tt,ss --no-datasheets`, each into a folder of its own, the characterizer
+of b807d15 (A) and of adf99f2 in turn, two pairs, 2026-12-18 05:20-05:57 UTC, the machine's other
+six cores busy.
+
+Old (A, b807d15) and new (adf99f2: KLU and the merge): new over old **0.58 of the CPU
 time** (median; the pairs 0.54 and 0.62), 659 against 1134 CPU s, 336 against 573 s wall. The
 target is a third. The three cells are a row cell and two full adders; a level shifter's runs
 differ between the two (the new characterizer runs one at five VDDL), so none is in the pairs.
-An earlier pair of the same kind with device bypass on and lsup_1 for fa28_1 gave 0.79 (KLU gains
-little on the cells smaller than the mirror adders). Over all 16 cells at tt and ss, run once
-each (not in turn): B4 1203 against A 2048 CPU s, 0.59.
+An earlier pair of the same kind with device bypass on and lsup_1 for fa28_1 gave 0.79 (run not recorded:
+its commit and times are not on record; KLU gains little on the cells smaller than the mirror
+adders). Over all 16 cells at tt and ss, run once each (not in turn): B4 1203 against A 2048
+CPU s, 0.59 (run: the first table's runs, `gatelabs characterize cells/* --corners tt,ss`,
+b807d15 and adf99f2, 2026-12-18).
 
 CI regenerates tt_027C_1v80 and ss_125C_1v60 (and the shifters at every VDDL of those two
 corners), as before; R+C at those two corners costs about 1.5 times the C-only characterization
-it replaced (1203 against 813 CPU s), so no further corner was added (docs/liberty.md, docs/unmet.md)
+it replaced (1203 against 813 CPU s; run: the first table's runs, `gatelabs characterize cells/*
+--corners tt,ss`, adf99f2 and f0039af, 2026-12-18), so no further corner was added (docs/liberty.md, docs/unmet.md)
 (missed: every corner's Liberty regenerated and compared in CI).
 
 ## On the C-only extraction (before 2026-12-18)
+
+Run not recorded: the figures of this section and of the three sections below were measured on
+the five cells of that time and came into this document with its first version (1800cec); the
+commit each run was made at and its date are not on record, only that they predate 2026-12-18
+(the heading). Each section names its command.
 
 The sections below were measured when the tables came from the netlists with parasitic C only
 (Magic `ext2spice cthresh 0`): on the 8-core build machine (shared with other jobs while
@@ -102,6 +124,11 @@ RAYON_NUM_THREADS=2 cargo test --release --test integration views_libs:: -- --te
 ```
 
 ## Per cell and corner (tt_027C_1v80 and ss_125C_1v60)
+
+Run not recorded: `cargo test --release --test views_bench -- --ignored --nocapture` (the
+measurement now `cargo bench --bench measure -- charz_every_cell`) on the five cells of that time
+and their C-only netlists; its commit and date are not on record (see "On the C-only extraction"
+above).
 
 `charz_every_cell` (benches/measure/charz_every_cell.rs), the five cells of that time from their extracted netlists (it now runs every cell). "sim share" is ngspice's own
 "Total analysis time" over the wall time of its process; the rest is model loading and
@@ -135,11 +162,19 @@ further to gain outside the simulator; the cost scales with the number of transi
 
 ## All nine corners (`make temps`)
 
+Run not recorded: `make temps` on the five cells of that time and their C-only netlists, 8
+threads; its commit and date are not on record (see "On the C-only extraction" above).
+
 5 cells x 9 corners = 45 jobs (+ 9 complement-pin sessions per complement cell, 9 pass-gate
 tests): **104-140 s wall on 8 threads** (696-882 s of ngspice summed, 93-96 % analysis),
 build and extraction of all cells 1 s.
 
 ## CI (2 cores)
+
+Run not recorded: `RAYON_NUM_THREADS=2 cargo test --release --test views_libs --
+--test-threads=2` and the two other views test binaries of that time (now one module,
+`views_libs::`, of the integration binary) on the five cells of that time and their C-only
+netlists; their commit and date are not on record (see "On the C-only extraction" above).
 
 The CI check (`tests/integration/views_libs.rs`) regenerates tt and ss_125C for every cell (a cell folder
 without its committed LEF fails the views tests), then re-simulates one arc per cell. With the
