@@ -57,7 +57,7 @@ step (the stop time over 200) and the rest by the step control at the edges.
 
 Run not recorded: `cargo run --release --example liberty_ratio -- <before> <after>` on the
 libraries of runs A, B1 and B4 above and of three more characterizer variants (the last three
-rows), 2026-12-18 (this section's heading); the commit the example ran at and the variants'
+rows), 2026-12-18 (the heading of "On the R+C extraction"); the commit the example ran at and the variants'
 characterization runs are not on record.
 
 `cargo run --release --example liberty_ratio -- <before> <after>` compares every number of the
