@@ -99,7 +99,7 @@ b807d15 and adf99f2, 2026-12-18).
 
 CI regenerates tt_027C_1v80 and ss_125C_1v60 (and the shifters at every VDDL of those two
 corners), as before; R+C at those two corners costs about 1.5 times the C-only characterization
-it replaced (1203 against 813 CPU s; run: the first table's runs, `gatelabs characterize cells/*
+it replaced (1203 against 813 CPU s) (run: the first table's runs, `gatelabs characterize cells/*
 --corners tt,ss`, adf99f2 and f0039af, 2026-12-18), so no further corner was added (docs/liberty.md, docs/unmet.md)
 (missed: every corner's Liberty regenerated and compared in CI).
 
