@@ -1,7 +1,15 @@
 # Router benchmark
 
 `cargo bench --bench routers` (source: `benches/routers.rs`, plain `std::time`, release
-profile, default target CPU). Measured on an 8-core x86-64 VM, single-threaded.
+profile, default target CPU) times the maze and track routers on random grids and the
+script's routers on every reference cell, single-threaded. `cargo bench --bench route_orders`
+routes every net order of the lab skeletons (from "Net orders of the lab skeletons" on).
+
+## Grids of growing side
+
+Run: `taskset -c 4,5 cargo bench --bench routers`, commit daaf210, 2026-12-18 13:41:57-13:42:06
+UTC, on an 8-core x86-64 VM at load average about 8 from other jobs (cores 4 and 5 shared with
+other sessions' jobs; the bench itself is single-threaded).
 
 Setup per grid size: square grid of `side x side` nodes at pitch 340 nm (x) by 240 nm (y),
 SKY130 rules, default costs (`length 1/nm, bend 100, via 1000, met1 +1/nm`), 10% of nodes
@@ -14,19 +22,19 @@ doubling of the grid side (the 20 -> 50 step is normalised the same way).
 
 | grid | nodes | blockages (seed 1) | maze ms | maze routed | maze x/doubling | track ms | track routed | track x/doubling |
 |---|---|---|---|---|---|---|---|---|
-| 10x10 | 100 | 9 | 3.832 | 12/15 | - | 0.782 | 9/15 | - |
-| 20x20 | 400 | 51 | 2.498 | 15/15 | 0.65 | 1.305 | 11/15 | 1.67 |
-| 50x50 | 2500 | 242 | 10.897 | 15/15 | 3.05 | 5.353 | 9/15 | 2.91 |
-| 100x100 | 10000 | 961 | 41.578 | 15/15 | 3.82 | 9.470 | 1/15 | 1.77 |
-| 200x200 | 40000 | 4028 | 71.156 | 15/15 | 1.71 | 33.638 | 3/15 | 3.55 |
-| 400x400 | 160000 | 15840 | 394.429 | 15/15 | 5.54 | 123.365 | 0/15 | 3.67 |
+| 10x10 | 100 | 9 | 2.747 | 12/15 | - | 0.500 | 9/15 | - |
+| 20x20 | 400 | 51 | 1.465 | 15/15 | 0.53 | 0.782 | 11/15 | 1.56 |
+| 50x50 | 2500 | 242 | 11.452 | 15/15 | 4.74 | 3.134 | 9/15 | 2.86 |
+| 100x100 | 10000 | 961 | 33.621 | 15/15 | 2.94 | 5.888 | 1/15 | 1.88 |
+| 200x200 | 40000 | 4028 | 57.511 | 15/15 | 1.71 | 20.051 | 3/15 | 3.41 |
+| 400x400 | 160000 | 15840 | 330.119 | 15/15 | 5.74 | 80.914 | 0/15 | 4.04 |
 
 Reading the numbers:
 
-- Maze: from 50x50 on, time grows by about 3.3x per doubling of the side on average
-  (10.9 ms -> 394 ms over three doublings, 36x), i.e. roughly linear in the node count,
+- Maze: from 50x50 on, time grows by about 3.1x per doubling of the side on average
+  (11.5 ms -> 330 ms over three doublings, 29x), i.e. roughly linear in the node count,
   which quadruples per doubling: nets spread over the whole grid, so each wave covers a
-  fixed fraction of it. Per-step noise (1.7x to 5.5x) comes from where the random
+  fixed fraction of it. Per-step noise (1.7x to 5.7x) comes from where the random
   terminals land and from rip-up rounds. The 10x10 case is slower than 20x20 because it
   is crowded: it spends its rip-up rounds and still leaves 3 nets unrouted.
 - Track: grows by about 3x per doubling. It is the wrong tool for this random field: a
@@ -36,22 +44,37 @@ Reading the numbers:
   rejecting every row on both layers (plus rip-up rounds). In cells, where tracks are
   short and blockages are structured, it is the cheaper router.
 
-Lab cells (`cargo bench --bench routers`, last table): parse, generate and route each
-reference cell from its `.sym` and `.route`, best of five runs, one core, measured while
-a CI run used two other cores:
+## Lab cells
 
-| cell | generate + route ms | nets routed |
+Run: the same `taskset -c 4,5 cargo bench --bench routers`, commit daaf210, 2026-12-18
+13:41:57-13:42:06 UTC (its last table).
+
+Parse, generate and route each reference cell from its `.sym` and `.route` with the routers
+its script names, best of five runs, one thread:
+
+| cell | generate + route ms (script's routers) | nets routed |
 |---|---|---|
-| cplsum_1 | 1.10 | 7 |
-| mux2i_1 | 7.47 | 8 |
-| tg_1 | 0.35 | 4 |
-| tgmaj_1 | 0.47 | 5 |
-| xnx2_1 | 11.98 | 8 |
-| all five | 21.4 | |
+| cplsum_1 | 8.05 | 8 |
+| fa16_1 | 143.15 | 9 |
+| fa28_1 | 92.63 | 13 |
+| fa28_2 | 79.17 | 13 |
+| ha_1 | 50.66 | 7 |
+| isohi_1 | 0.58 | 5 |
+| isolo_1 | 0.58 | 5 |
+| lsdn_1 | 0.95 | 4 |
+| lsiso_1 | 6.51 | 7 |
+| lsup_1 | 3.10 | 6 |
+| lsup_2 | 3.14 | 6 |
+| mux2i_1 | 17.89 | 8 |
+| tg_1 | 0.44 | 4 |
+| tgmaj_1 | 0.69 | 5 |
+| xnx2_1 | 3.81 | 8 |
+| xnx8_1 | 1.78 | 6 |
+| all lab cells, one core | 413.12 | |
 
-The five lab cells of that time routed together in about 21 ms on one core, well inside the
-one-second target (the bench now lists every reference cell). mux2i_1 and xnx2_1 cost most because their first pass (no pin landings reserved)
-leaves a pin unreachable and the cell is routed again with landings reserved.
+The sixteen reference cells route in 413 ms together (each cell's best of five, summed);
+the three full adders and ha_1 take 366 ms of it (fa16_1 143 ms, fa28_1 93 ms, fa28_2
+79 ms, ha_1 51 ms), every other cell under 20 ms.
 
 ## Net orders of the lab skeletons
 
@@ -60,6 +83,12 @@ variable narrows it any more: it routes every lab's orders (all of them up to 8 
 are quoted as they were made, some with the variables the bench then read, now removed: `ROUTE_ORDERS_LABS`
 (some labs only), `ROUTE_ORDERS_STRIDE` (every n-th order) and `ROUTE_ORDERS_PEER_STRIDE` (the maze and track
 routers on every m-th of those); likewise `GRADE_CASES_LABS`, which narrowed the grader cases to some labs.
+
+Run not recorded: `cargo bench --bench route_orders` with `ROUTE_ORDERS_PEER_STRIDE=13` and
+three threads, on the code of its time, for the table below and its reading; the figures were
+first written here in commit 4b9140b; the commit the run was made on and its date are not on
+record.
+
 For each lab's
 skeleton placement (then `labs/<lab>/skeleton.sym`; the skeletons now leave the
 placement to the student, and the bench reads the same placements from the reference
@@ -106,7 +135,8 @@ Reading the numbers:
   20 ms on xnx2_1 (0.43x);
   the worst order took 2.2 s under this load, so the "< 1 s each" goal is met on average
   but not for every order on a loaded machine (met since part f: every order under 1 s).
-- Sign-off is not part of this bench (Magic and KLayout take about 45 s a cell); the
+- Sign-off is not part of this bench (Magic and KLayout take about 45 s a cell (run not
+  recorded: neither its command nor its date)); the
   reference cells, rebuilt with the negotiated router, pass `gatelabs signoff` and the
   grader cases.
 - tg_1's skeleton has nothing to join (its devices carry placeholder nets until the
@@ -116,6 +146,11 @@ Reading the numbers:
 
 Parts a to f are the negotiated router's changes in the order they were made, each measured
 when it was made, on the code of that time.
+
+Run not recorded: `perf record` of the slowest mux2i_1 order and the before/after run of
+`cargo bench --bench route_orders` below, on the code of their time; the figures were first
+written here in commit 8bb5a88; the commits the runs were made on and their dates are not on
+record.
 
 Profile (`perf record` of the slowest mux2i_1 order, `VPWR S A0 Y VGND A1 SB M`, routed
 ten times): about 57 % of the time went to spacing-index queries (`for_each_conflict`,
@@ -155,9 +190,13 @@ load, is still 1.1 s: "each order < 1 s" is met for cplsum_1, tgmaj_1 and xnx2_1
 quite for mux2i_1 under load (met since part f: every order under 1 s). What is left is the wave itself and the number of
 searches: mux2i_1's slowest orders run six script passes (pin-landing retries), two of
 them 64 negotiation rounds that end still sharing. (Part d below: the slowest mux2i_1
-order of every 7th now takes 0.23 s at two threads.)
+order of every 7th now takes 0.23 s at two threads (run not recorded: part d's run).)
 
 ## M2 lab skeletons (part b)
+
+Run not recorded: `cargo bench --bench route_orders` with the variables named below, on the
+code of its time; the figures were first written here in commit 8bb5a88; the commit the run
+was made on and its date are not on record.
 
 Same bench, `RAYON_NUM_THREADS=3`, load average about 19. ha_1 and xnx8_1: every order
 for the negotiated router, every 13th for its peers. fa28_1 and fa28_2 (13 nets) take
@@ -252,6 +291,13 @@ fa16_1 against 34/50 (the quarter-learned history: 45 to 47 of 50); rerouting ev
 net when the same nets shared two, four or eight rounds running, no gain on fa16_1 (70,
 70, 68 of 100 against 68); capping the price at 20 000, 43 of 50 on fa16_1.
 
+Run not recorded: three runs of `cargo bench --bench route_orders` on the code of their time,
+with the variables, threads and cores named with each: the before/after pair in the table, the
+larger sample of the new code alone after it, and the mux2i_1 rerun with the pin-landing change
+in the reading; first written here in commits b0410b2 (the first two) and e99735b (the third);
+the commits the runs were made on and their dates are not on record. The ten orders traced one
+by one are not on record either.
+
 **Before and after**, same bench and samples, old binary then new one back to back,
 `RAYON_NUM_THREADS=2 taskset -c 2-7` (six cores, shared with a characterization run on
 two threads): the full adders every 50th of their 5000 random orders (peers every 10th
@@ -333,6 +379,10 @@ LEF of all 16 reference cells are byte-identical. The unit test
 `fa16_1_orders_both_schedules_left_sharing_route` (src/routescript.rs) routes two of the
 seven orders; with `RESTARTS = 0` it fails.
 
+Run not recorded: the restart trials in the table below and the other schedules after it, on
+the code of their time; first written here in commit 7ae7f50; their command, the commits and the
+dates are not on record.
+
 Tried on the same 100 fa16_1 orders (every 50th of the 5000), one core each, machine
 loaded by a CI run and a characterization:
 
@@ -347,6 +397,10 @@ loaded by a CI run and a characterization:
 Restarts on other schedules (growth 110, 115, 130 % with a quarter or a tenth learned)
 routed all 100 too; run four at once on one shared core they took 3.77-3.87 s an order,
 about 0.95 s each alone, so no gain showed and the restarts use the gentle schedule.
+
+Run not recorded: `cargo bench --bench route_orders` in the two runs described next (the
+every-5th run in parentheses was written here in commit 7ae7f50, the table in d5c7388); the
+commit the runs were made on and their dates are not on record.
 
 **The bench** on the new code, `cargo bench --bench route_orders`, in two runs side by side
 on a VM also running a pinned two-core CI job: labs of up to 8 nets with every order
@@ -411,7 +465,8 @@ on every 5th, three threads, had routed 1000 of 1000 for each).
   sampled orders of fa28_1 and fa28_2. fa16_1 routes 4997 of its 5000: `COUT VPWR HN H SUM
   A VGND CIN B`, `COUT HN H SUM CIN VGND A B VPWR` and `HN VGND COUT CIN SUM H VPWR A B`
   end with COUT and HN still sharing in every pass. Ten restarts instead of three routed
-  two of the three, at 13-14 s each, and not the third, so three stay. The M3 labs and the
+  two of the three, at 13-14 s each (run not recorded: neither its command nor its date), and
+  not the third, so three stay. The M3 labs and the
   M2 labs up to 8 nets are in the table for the first time with every order (the full adders
   with their 5000 sampled). Each routed order passed the
   independent checker.
@@ -420,7 +475,7 @@ on every 5th, three threads, had routed 1000 of 1000 for each).
 - Time: every lab up to 8 nets routes each order in under 0.4 s (worst mux2i_1, 382 ms,
   three threads under load); fa28_1 and fa28_2 take 0.18 and 0.19 s on average, worst 2.0
   s. fa16_1 is the exception: mean 0.64 s, worst 7.8 s (its slowest order of the 1000-order
-  run took 5.1 s alone on one core: eight passes whose negotiations all fail before the ninth
+  run took 5.1 s alone on one core (run not recorded: neither its command nor its date): eight passes whose negotiations all fail before the ninth
   pin-landing variant routes). So "100 % of orders" held over the orders run (every order up to 8 nets, 5000 sampled
   of each full adder) for every lab but fa16_1 (99.94 %), and "each in < 1 s" is not met for fa16_1 and the slowest full-adder orders (met since
   part f: all 5000 route, each under 1 s). What is
@@ -437,12 +492,21 @@ on every 5th, three threads, had routed 1000 of 1000 for each).
   --points tt_027C_1v80`: 327.8 to 350.5 ps, 0.629 to 0.741 fJ); with XN and SUM first
   (`order XN SUM COUT B A VPWR VGND`) ha_1 beats its maze routing at every one of the 17
   sweep points (tt 1.8 V 27 C: 327.8 ps, 0.629 fJ; ss 1.8 V: 411.6 against 414.5 ps), so
-  that is the reference's order now, signed off, re-characterized and graded again.
+  that is the reference's order now, signed off, re-characterized and graded again (run not
+  recorded: the adder bench runs of that time, first written here in commit 4856a81, their
+  commits and dates not on record; `make adders` at 04e9b3b, 2026-12-18 (docs/m2.md) gives
+  ha_1 the same 327.8 ps and 0.629 fJ at tt 1.8 V 27 C).
 
 ## Restarts in the router's own orders (part f)
 
+Run not recorded: the figures of "What was left" are part e's bench above.
+
 **What was left.** After part e, fa16_1 routed 4997 of its 5000 sampled orders, with a mean
 of 0.64 s and a worst of 7.8 s an order, and fa28_1/fa28_2 had orders of 2 s.
+
+Run not recorded: the traces of "Why", the trials in the table and the single gentle
+negotiations below it, on the code of their time (the traces on the scratch build named next);
+first written here in commit ae9554f; their commands, commits and dates are not on record.
 
 **Why.** Traced over many single gentle negotiations of the fa16_1 skeleton (one pass, no
 pin landings reserved; a scratch build with the schedule read from environment knobs,
@@ -474,6 +538,13 @@ order each round 24 %; a first price of 100, 300, 3000 or 10000 instead of 1000:
 gentle negotiation on this cell is a lottery at about one in four, so what counts is how
 cheaply it is drawn again and whether every order draws from the same, fixed set.
 
+Run not recorded: the runs of the change, its speed-ups and the reference cells below (three
+and five restarts over 1000 sampled fa16_1 orders; 100 orders on one core before and after the
+speed-ups; the cells' sign-off, grader cases, characterization, adder bench and blocks); first
+written here in commit ae9554f; their commands, commits and dates are not on record. For the
+adder bench, `make adders` at 04e9b3b, 2026-12-18 (docs/m2.md) gives fa16_1 the same 478.4 ps
+and 0.9771 fJ at tt 1.8 V 27 C.
+
 **The change** (`src/route/negotiate.rs`). The steep and the first gentle negotiation are
 kept as they were, in the script's order. A gentle negotiation that still shares now
 restarts from scratch up to five times, each time in an order of the router's own: the
@@ -503,6 +574,10 @@ re-run (only fa16_1's 17 rows changed: tt 1.8 V 27 C 478.4 ps / 0.9771 fJ agains
 / 0.9949 fJ, 0.83 x kit fa_1's PDP (missed: fa16_1 PDP <= 0.6 x kit fa_1); still FAIL only at tt -40 C 1.0 V
 (missed: fa16_1 correct at every sweep point)), and its chains and
 the allcells block re-run and PASS (ripple4_fa16_1 CIN->COUT rise 1176 ps at tt, was 1194).
+
+Run not recorded: `cargo bench --bench route_orders` in the two runs described next, on the
+code of its time; the table was first written here in commit ae9554f; the commit the runs
+were made on and their dates are not on record.
 
 **The bench** on the final code, `cargo bench --bench route_orders` in two runs one after
 the other, `RAYON_NUM_THREADS=3 taskset -c 0-2` while five other cores ran
