@@ -20,7 +20,7 @@ use crate::docs_unmet::{statements, Kind, Statement};
 
 /// Units of measured figures. Supplies (V), temperatures (C) and drawn sizes (um) are the
 /// conditions and geometry a run is set up with, not what it measures.
-const UNITS: &[&str] = &["ps", "ns", "us", "ms", "s", "CPU s", "aJ", "fJ", "pJ", "nJ", "nW", "uW", "mW", "aF", "fF", "pF", "um^2", "%", "ohm", "kohm", "MHz"];
+const UNITS: &[&str] = &["ps", "ns", "us", "ms", "s", "CPU s", "aJ", "fJ", "pJ", "nJ", "nW", "uW", "mW", "aF", "fF", "pF", "um^2", "um2", "%", "ohm", "kohm", "MHz"];
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -111,11 +111,16 @@ fn inline_run(raw: &str) -> Option<Result<(), String>> {
     raw.contains("(run not recorded").then_some(Ok(()))
 }
 
-/// The line of `text` where statement `s` starts.
-fn line_of(text: &str, s: &Statement) -> usize {
+/// The line of `text` where statement `s` starts, searching from line `from` (1-based) on, so
+/// that a statement repeated further down is given its own line.
+fn line_of(text: &str, s: &Statement, from: usize) -> usize {
     let head: String = s.raw.chars().take(40).collect();
     let head = head.trim();
-    text.lines().position(|l| l.trim_start().starts_with(head) || (head.len() > 10 && l.contains(head))).map_or(0, |i| i + 1)
+    text.lines()
+        .enumerate()
+        .skip(from.saturating_sub(1))
+        .find(|(_, l)| l.trim_start().starts_with(head) || (head.len() > 10 && l.contains(head)))
+        .map_or(from, |(i, _)| i + 1)
 }
 
 /// Each figure of `text` (document `doc`) no run covers, and each run line that lacks a part:
@@ -125,13 +130,14 @@ fn uncovered(doc: &str, text: &str) -> Vec<String> {
     // The sections open over a statement: (heading level, 0 before the first heading; a run
     // line stands in it so far).
     let mut open: Vec<(usize, bool)> = vec![(0, false)];
+    let mut at = 1;
     for s in statements(text) {
+        at = line_of(text, &s, at);
         if let Kind::Heading(level) = s.kind {
             open.retain(|&(l, _)| l < level);
             open.push((level, false));
             continue;
         }
-        let at = line_of(text, &s);
         let words: String = s.raw.split_whitespace().take(10).collect::<Vec<_>>().join(" ");
         match run_line(&s.raw) {
             Some(Ok(())) => {
@@ -190,6 +196,9 @@ fn a_figure_without_a_run_in_its_section_is_found() {
     // Inline runs and values cover their statement alone.
     let inline = "## B\n\nfa16_1 takes 600 ps (run: `make adders`, 04e9b3b, 2026-12-18).\n\nA limit of 10 % (values: the specification, section 10.7).\n\nIt took 5 s (run not recorded).\n\nAnd 7 s.\n";
     assert_eq!(uncovered("d.md", inline), vec!["d.md:9: 7 s names no run: And 7 s."]);
+    // A row repeated in a later section is named by its own line.
+    let repeated = "## A\n\nRun not recorded: old.\n\n| fa28_1 | 504.2 ps |\n\n## B\n\n| fa28_1 | 504.2 ps |\n";
+    assert_eq!(uncovered("d.md", repeated), vec!["d.md:9: 504.2 ps names no run: | fa28_1 | 504.2 ps |"]);
     // A figure in code, or in a fenced block, is quoted output: not found.
     let code = "## C\n\nThe log says `took 5 s`.\n\n```text\n504.2 ps\n```\n";
     assert!(uncovered("d.md", code).is_empty());
@@ -217,6 +226,7 @@ fn figures_are_numbers_with_a_unit_of_a_measurement() {
     assert_eq!(figure("4947 CPU s"), Some("4947 CPU s".into()));
     assert_eq!(figure("-9.6 %"), Some("9.6 %".into()));
     assert_eq!(figure("21.27 um^2"), Some("21.27 um^2".into()));
+    assert_eq!(figure("16.4 um2 XOR"), Some("16.4 um2".into()));
     assert_eq!(figure("2.253fJ"), Some("2.253 fJ".into()));
     assert_eq!(figure("16 sites, 3 steps, 0.46 um, 1.8 V, 27 C, ss_125C_1v60, fa16_1, x2"), None);
 }

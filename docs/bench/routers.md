@@ -233,14 +233,16 @@ fa28_1 and 54/150 on fa28_2, and 150/150 on every other lab skeleton.
 ## cplsum_1 on the negotiated router (part c)
 
 `cells/cplsum_1/cplsum_1.route` now says `router negotiated` (same order and costs); its
-wiring changed (new LEF committed; its Liberty and datasheet must be regenerated).
-`gatelabs signoff cells/cplsum_1`: Magic drc(full) 0 and kit deck 0 between taps and in
-the abutment array, LVS "Circuits match uniquely", unique against the kit (closest
-or4b_4, 16.4 um2 XOR), abutment screen 0 of 1772 junctions failing.
-`GRADE_CASES_LABS=cplsum_1 cargo test --release --test integration grade_cases::` passes: the
-reference passes every check and each planted fault is still caught as its manifest says
-(the met1-spacing island's neighbour, the wire at y 0.95-1.09 um, is where the case
-expects it).
+wiring changed (new LEF committed; its Liberty and datasheet were regenerated since, on the R+C
+extraction: docs/liberty.md). `gatelabs signoff cells/cplsum_1`: Magic drc(full) 0 and kit deck 0
+between taps and in the abutment array, LVS "Circuits match uniquely", unique against the kit
+(closest or4b_4, 16.4 um2 XOR), abutment screen 0 of 1772 junctions failing (run not recorded:
+that sign-off's commit and date are not on record; the sign-off of every cell in docs/signoff.md,
+run 2026-12-18, gives the same closest kit cell at 16.378 um2). The grader cases of cplsum_1
+(`cargo test --release --test integration grade_cases::`, which then took a variable, since
+removed, to grade one lab alone) passed: the reference passes every check and each planted fault
+is still caught as its manifest says (the met1-spacing island's neighbour, the wire at y
+0.95-1.09 um, is where the case expects it).
 
 ## Convergence on the full adders (part d)
 
