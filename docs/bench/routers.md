@@ -133,7 +133,7 @@ Reading the numbers:
   one via more per cell.
 - Time (before the speed-up below): mean 78 ms per order on mux2i_1 (1.8x the maze router, which gives up early),
   20 ms on xnx2_1 (0.43x);
-  the worst order took 2.2 s under this load, so the "< 1 s each" goal is met on average
+  the worst order took 2.2 s under this load, so the "< 1 s each" goal (docs/spec.toml `route_order_time`) is met on average
   but not for every order on a loaded machine (met since part f: every order under 1 s).
 - Sign-off is not part of this bench (Magic and KLayout take about 45 s a cell (run not
   recorded: neither its command nor its date)); the
@@ -223,7 +223,7 @@ cplsum_1's skeleton is in the table above (100 % of every 7th order); a second s
 of 150 random orders per lab (used for the identical-results check) gave 52/150 on
 fa28_1 and 54/150 on fa28_2, and 150/150 on every other lab skeleton.
 
-- ha_1 and xnx8_1 reach the goal: every order routes.
+- ha_1 and xnx8_1 reach the goal (docs/spec.toml `route_every_order`): every order routes.
 - fa28_1 and fa28_2 did not (before part d below, which routes all of them): about a third of the orders route. The failures end with
   nets still sharing after 64 rounds in every one of the 16 script passes (hence the
   ~3.4 s). Rerouting every negotiating net each round (classic PathFinder) instead of
@@ -478,7 +478,7 @@ on every 5th, three threads, had routed 1000 of 1000 for each).
   three threads under load); fa28_1 and fa28_2 take 0.18 and 0.19 s on average, worst 2.0
   s. fa16_1 is the exception: mean 0.64 s, worst 7.8 s (its slowest order of the 1000-order
   run took 5.1 s alone on one core (run not recorded: neither its command nor its date): eight passes whose negotiations all fail before the ninth
-  pin-landing variant routes). So "100 % of orders" held over the orders run (every order up to 8 nets, 5000 sampled
+  pin-landing variant routes). So "100 % of orders" (docs/spec.toml `route_every_order`) held over the orders run (every order up to 8 nets, 5000 sampled
   of each full adder) for every lab but fa16_1 (99.94 %), and "each in < 1 s" is not met for fa16_1 and the slowest full-adder orders (met since
   part f: all 5000 route, each under 1 s). What is
   left there is fa16_1's gentle negotiation itself, which settles in about one run in five.
