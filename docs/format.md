@@ -319,7 +319,8 @@ share space at a price, and rips up and re-routes the nets that still share unti
 does (PathFinder). Where nets still share after 64 rounds (crowded cells such as the full
 adders, where two nets can swing between the same two spots for ever) they are ripped up
 and negotiate once more from scratch on a gentler, fixed schedule: the price grows by 20 %
-a round and a shared spot learns a quarter of it as history, so history rather than the
+a round and a shared spot learns a quarter of it as history (values: src/route/negotiate.rs,
+`GENTLE`, `MAX_ROUNDS`, `RESTARTS`), so history rather than the
 price pushes nets apart. If nets still share after that, the gentle negotiation starts
 again from scratch, up to five times, each time in an order of the router's own (the nets
 sorted by name, then shuffled by a fixed seed for that restart), which does not depend on
@@ -343,32 +344,39 @@ before it is drawn.
 | `via` | 1000 | per li1-met1 via |
 | `met1` | 1 | extra per nm of wire on met1 (0: met1 costs the same as li1) |
 | `share` | 1000 | negotiated router only: price per other net sharing an element in the first round (of either negotiation); each round an element stays shared, its history cost grows by the price of that round (a quarter of it in the second, gentler negotiation). `cost` line only |
-| `growth` | 150 | negotiated router only: the sharing price grows by this percent each round of the first negotiation (above 100; the second always grows by 20 %). `cost` line only |
+| `growth` | 150 | negotiated router only: the sharing price grows by this percent each round of the first negotiation (above 100; the second always grows by 20 %). `cost` line only (values: src/route/mod.rs, src/route/negotiate.rs) |
 
-What each knob does to the five lab reference cells (`cargo bench --bench route_knobs`:
-every cell routed with its own script, then with one knob of its `cost` line changed;
-totals over tg_1, mux2i_1, xnx2_1, cplsum_1 and tgmaj_1, all negotiated):
+What each knob does to the sixteen reference cells of `cells/` (`cargo bench --bench
+route_knobs`: every cell routed with its own script, then with one knob of its `cost` line
+changed; totals over the sixteen, all on the negotiated router):
+
+Run: `taskset -c 4,5 cargo bench --bench route_knobs`, commit e2458a9, 2026-12-18
+13:54:16-13:54:23 UTC (7 s wall, cores 4,5). The table leaves out the bench's last column
+(route ms).
 
 | knob changed | cells routed | total wirelength um | total vias |
 |---|---|---|---|
-| as written | 5 | 100.24 | 35 |
-| length=2 | 5 | 99.59 | 33 |
-| bend=0 | 5 | 102.56 | 35 |
-| bend=400 | 5 | 98.32 | 33 |
-| via=250 | 5 | 99.48 | 36 |
-| via=4000 | 5 | 99.00 | 34 |
-| met1=0 | 5 | 100.24 | 35 |
-| met1=4 | 5 | 101.19 | 36 |
-| share=250 | 5 | 97.84 | 32 |
-| share=4000 | 5 | 102.04 | 36 |
-| growth=300 | 5 | 102.69 | 38 |
+| as written | 16 | 512.85 | 163 |
+| length=2 | 16 | 506.44 | 174 |
+| bend=0 | 16 | 515.04 | 165 |
+| bend=400 | 16 | 508.13 | 160 |
+| via=250 | 16 | 504.45 | 169 |
+| via=4000 | 16 | 516.31 | 157 |
+| met1=0 | 16 | 509.40 | 162 |
+| met1=4 | 16 | 542.67 | 163 |
+| share=250 | 16 | 507.15 | 169 |
+| share=4000 | 16 | 520.26 | 164 |
+| growth=300 | 16 | 510.89 | 164 |
 
-The knobs move totals by a few percent only: in cells this small the wires are
-mostly forced by the contacts. A cheaper first share (`share=250`) lets nets settle with
-less detouring (-2.4 % wire, 3 fewer vias); a fast-growing price (`growth=300`) or a dear
-first share forces early, longer detours and more vias. `bend=0` lengthens wires (zigzags
-cost nothing), `bend=400` straightens them. `met1=0` changes nothing here: four of the five
-scripts already set it, and tg_1 routes the same either way.
+The knobs move totals by 6 % at most: in cells this small the wires are mostly forced by the
+contacts. A dearer met1 (`met1=4`) costs the most wire (+5.8 %, the same vias). A cheap via
+(`via=250`) or a cheaper first share (`share=250`) saves a little wire for more vias (-1.6 % and
+-1.1 % wire, 6 more vias each), a dear via (`via=4000`) the other way round (+0.7 % wire, 6
+fewer vias), and `length=2` saves 1.2 % wire for 11 more vias. A dearer first share
+(`share=4000`) lengthens wires by 1.4 %; a fast-growing price (`growth=300`) moves them by
+-0.4 %. `bend=0` lengthens wires (+0.4 %; zigzags cost nothing), `bend=400` straightens them
+(-0.9 %, 3 fewer vias). `met1=0` moves wire by -0.7 %: eleven of the sixteen scripts already
+set it.
 
 ## Opening a built cell in Magic
 
