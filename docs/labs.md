@@ -194,6 +194,13 @@ column per check, the total, whether it passed, the quality sub-scores and the f
 failing check with the first line of its reason. The exit status is 0 only when every
 check of every submission passes.
 
+Values: the grader's settings, not measurements: src/grade/sim.rs (`LOAD_FF`, `SLEW_PS`,
+`HOLD_NS`, `SAMPLE_BEFORE_END_PS`), src/grade/lab.rs (`vol_max`, `voh_min`: 10 % and 90 % unless
+a lab states a swing), src/crossing.rs (`Sweep::full`, `SWING_HIGH`, `SWING_LOW`),
+src/grade/submission.rs (`MAX_FILE_BYTES`, `MAX_SOURCE_BYTES`), src/grade/quality.rs
+(`WIDTH_LOSS_PER_SITE`, `DELAY_RESOLUTION_PS`, `ENERGY_RESOLUTION_FJ`); the two corners of `sim`
+are the specification's, section 4.3.
+
 | check | how it is computed |
 |---|---|
 | `build` | The submission becomes a GDS whose top cell is the lab's cell. A symbolic source is parsed (errors at file:line), its strips are checked against the **lab's** device list (whatever `device` lines the submission itself carries): every listed device must be there with its gate, its two nets, its length and its total width in range, and no other; every problem is one sentence with file and line. Then the cell is drawn and routed, and each signal pin must leave a block router a way out (a via landing that leads on met1 to a side edge, or to a via2 with met2 free to the top or bottom edge). A `.mag` goes through Magic, a `.gds` is read as handed in. Empty files, files over 20 MB (64 kB for `.sym`/`.route`) and a wrong cell name fail here. |
