@@ -2,6 +2,14 @@
 
 ## Cells
 
+Run not recorded: the delays of the table below are from characterizations on the extracted
+netlist with parasitic C and no R, each committed with its cell's change (xnx8_1 at 0285f76,
+ha_1 at 4856a81, cplsum_1 at da2e7d1, fa16_1 at aba3bbd), and the figures of the paragraphs
+under it from the runs committed with the 10-site ha_1 (f2ea994, 2eac332) and with the max_transition
+cap (ebf135e); their commands and dates are not on record. The committed Liberty files are
+since characterized on the R+C extraction (docs/liberty.md); the datasheets
+(`cells/<cell>/<cell>.md`) give their delays.
+
 Area against the project's site goals (docs/spec.toml `sites`: the kit's sites for the same function), from the committed
 LEF; delays are the worst `cell_rise` / `cell_fall` at the datasheet point (input slew
 0.122 ns, load 9.52 fF) from a characterization of these cells at tt 27 C 1.80 V and
@@ -80,6 +88,10 @@ Two things showed up on the way:
 
 ## Slow cold corner (ss -40 C 1.60 V): what failed and the fix
 
+Run not recorded: the characterizations and ngspice runs of this section, on the extracted
+netlists with C, were committed with the fixes (da2e7d1) and with ha_1's redraw; their commands
+and dates are not on record.
+
 As first drawn, all three cells failed characterization at ss_n40C_1v60 (and xnx8_1, ha_1
 at ss_027C_1v60): an output did not switch inside the characterizer's window of
 3 ns + 60 kOhm x load after the input edge. The common cause is a pass-nfet high: an nfet
@@ -135,10 +147,14 @@ stage (e.g. an inverter pair, or a static carry) would let A take the full 1.5 n
 
 All three now characterize at all nine corners without failure. `tests/integration/views_cold.rs`
 characterizes the three cells at ss_n40C_1v60 with 3x3 tables (fastest slew; 0.5, 9.5
-and 181 fF) on every `make test`; on the cells as first drawn it failed for all three
+and 181 fF; values: tests/integration/views_cold.rs) on every `make test`; on the cells as first drawn it failed for all three
 (xnx8_1 A->X at 9.5 fF, ha_1 A->COUT at 0.5 fF, cplsum_1 CIN->S at 181 fF).
 
 ## fa16_1 at ss -40 C: the stack fix, and the second pfet finger
+
+Run not recorded: the benches, characterizations, searches and sign-offs of this section were
+committed with the stack (1e485c4) and with the second finger (114ceb7); the check of the
+pinching order at 9b27d9d is the last paragraph's. Their dates are not on record.
 
 The withdrawn fa16_1 (15 devices, 14 sites) failed characterization at ss_n40C_1v60 first at
 A->COUT (rise, `!A&B&!CIN`, smallest load): when A = B = 1, HN rises through the pass
@@ -228,17 +244,24 @@ cells/fa16_1 with that order, then `gatelabs signoff`, under build/): routed, Ma
 
 ## fa16_1 PDP: where the energy and the delay go
 
+Run not recorded: the figures before the re-route (the "Before" and "After" points, the method's,
+the energy and delay splits, the candidates, the 0.68 um stack's sign-off and chains) were
+committed with the 0.68 um stack (aba3bbd); the script behind the splits and the candidates is
+not in the repository. Their dates are not on record. The figures of the current routing name
+their run inline.
+
 Goal: PDP <= 0.6 x kit fa_1 on the M2 adder bench (tt 1.8 V 27 C; docs/spec.toml `fa16_1_pdp`)
 and correct at every sweep point (specification, section 5.3). Before: 508.3 ps x 2.033 uW = 1.033 fJ, 0.88 x fa_1's 1.178 fJ. **After: the
 pfet stack widened from 0.64 to 0.68 um, 486.7 ps x 2.036 uW = 0.991 fJ, 0.84 x** (`gatelabs
 adders`, extracted layout; that layout's committed sweep read 486.6 ps x 2.044 uW = 0.9949 fJ).
 **Now, re-routed by the negotiated router's restarts (d8fbde8; still 18 devices and 16 sites):
-478.4 ps x 2.042 uW = 0.9771 fJ, 0.83 x** (`make adders`, [m2.md](m2.md)). 0.6 x was not
+478.4 ps x 2.042 uW = 0.9771 fJ, 0.83 x** (run: `make adders`, 04e9b3b, 2026-12-18 04:07 UTC;
+[m2.md](m2.md)). 0.6 x was not
 reached (missed: fa16_1 PDP <= 0.6 x kit fa_1); below is why. The analysis and candidates below were measured on earlier routings.
 Those figures are the cell supply's alone. The bench now also counts the energy
 each cell draws through its input pins and judges the goal on the total (supply + inputs):
 478.4 ps x 4.709 uW = 2.253 fJ, 0.92 x fa_1's 558.0 ps x 4.390 uW = 2.450 fJ, fa16_1's inputs
-drawing 2.667 uW against fa_1's 2.279 uW (`make adders` at 04e9b3b, 2026-12-18 04:07 UTC;
+drawing 2.667 uW against fa_1's 2.279 uW (run: `make adders`, 04e9b3b, 2026-12-18 04:07 UTC;
 [m2.md](m2.md)). The candidates below were ranked on supply power only.
 
 Method. A script wrote the bench's deck (two kit inv_1 per input and as the load, 56
@@ -294,7 +317,8 @@ strip alone frees it, so that needs a new placement of both strips.
 
 tt -40 C 1.0 V still fails, as kit fa_1 does (missed: fa16_1 correct at every sweep point): the kit inv_1 drivers take more than 2 ns to
 swing the inputs, and SUM (000->001, through the TG from CIN) ends the slot at 0.64 V (0.690 V
-with 66 failing checks on the current routing).
+with 66 failing checks on the current routing (run: `make adders`, 04e9b3b, 2026-12-18 04:07
+UTC)).
 Widening the SUM TG pfet to 1.28 um, or every pfet on SUM and COUT, did not help (68
 failing checks became 75 and 83).
 
@@ -310,7 +334,9 @@ point falls by 2.7-4.9 % (the same one point, tt -40 C 1.0 V, fails) (missed: fa
 fa16_1 was then re-routed by the negotiated router's restarts (commit d8fbde8, the new LEF).
 With `make adders` rerun on it and compared with the sweep committed before it, on every
 passing point the delay falls by 0.7-1.7 % and the PDP by 0.8-1.9 %, while power moves by at
-most 0.3 %; the same one point, tt -40 C 1.0 V, fails (1 FAIL of 17 points before and after).
+most 0.3 %; the same one point, tt -40 C 1.0 V, fails (1 FAIL of 17 points before and after)
+(run not recorded: the rerun committed in 9aee2e9, its date not on record; the figures after the
+arrows below are also those of `make adders` at 04e9b3b, 2026-12-18 04:07 UTC, docs/m2.md).
 At tt 1.8 V 27 C: 486.6 -> 478.4 ps, 2.044 -> 2.042 uW, 0.9949 -> 0.9771 fJ, 0.84 -> 0.83 x
 kit fa_1's 1.178 fJ; at ss 27 C 1.8 V: 626.4 ps, 1.264 fJ. fa16_1's delays in the table at the
 top predate this re-route (a characterization on the C-only extraction); its committed Liberty
@@ -355,6 +381,10 @@ holds them equal to a characterization of the cell as drawn
   placed (below).
 
 ## Routing the full adders, and their widths
+
+Run not recorded: the searches, sign-offs, simulations and block runs of this section were
+committed with the changes they judged (f2ea994 and 2eac332 for xnx8_1's widths, 9b9a555 for
+the allcells block with the three adders); their commands and dates are not on record.
 
 - **xnx8_1 at 9 sites (goal 7).** The nine-device cell
   cannot be narrower. Its n devices are the pass pair A-[B]-XN-[A]-B and the inverter
