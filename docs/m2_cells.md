@@ -5,8 +5,8 @@
 Run not recorded: the delays of the table below are from characterizations on the extracted
 netlist with parasitic C and no R, each committed with its cell's change (xnx8_1 at 0285f76,
 ha_1 at 4856a81, cplsum_1 at da2e7d1, fa16_1 at aba3bbd), and the figures of the paragraphs
-under it from the runs committed with the 10-site ha_1 (f2ea994, 2eac332) and with the max_transition
-cap (ebf135e); their commands and dates are not on record. The committed Liberty files are
+under it from the runs committed with the 10-site ha_1 (f2ea994, 2eac332) and with the cells'
+changes; their commands and dates are not on record. The committed Liberty files are
 since characterized on the R+C extraction (docs/liberty.md); the datasheets
 (`cells/<cell>/<cell>.md`) give their delays.
 
@@ -89,8 +89,9 @@ Two things showed up on the way:
 ## Slow cold corner (ss -40 C 1.60 V): what failed and the fix
 
 Run not recorded: the characterizations and ngspice runs of this section, on the extracted
-netlists with C, were committed with the fixes (da2e7d1) and with ha_1's redraw; their commands
-and dates are not on record.
+netlists with C, were committed with the fixes (da2e7d1) and with ha_1's redraw, and ha_1
+COUT's transitions with the libraries before ebf135e (4856a81 the last); their commands and dates
+are not on record.
 
 As first drawn, all three cells failed characterization at ss_n40C_1v60 (and xnx8_1, ha_1
 at ss_027C_1v60): an output did not switch inside the characterizer's window of
@@ -137,7 +138,8 @@ it exceeded max_transition 1.5 ns in the libraries before ebf135e: 1.59 (tt 27 C
 (tt 125 / -40 C), 1.78-1.89 (ss), after the re-route by the negotiated router (1.60, 1.59-1.62
 and 1.79-1.90 with the maze routing); the ff corners were below (1.45-1.47; they were 1.49-1.52
 as first drawn, and tt 27 C was 1.63). The libraries now cap A's max_transition where COUT's
-first load reaches the limit (1.3292 ns at tt, cells/ha_1/ha_1__tt_027C_1v80.lib; docs/liberty.md,
+first load reaches the limit (1.3292 ns at tt, cells/ha_1/ha_1__tt_027C_1v80.lib, run: `make temps`,
+adf99f2, 2026-12-18 05:09-05:37 UTC, as ebf135e's message states; docs/liberty.md,
 "Limits consistent with max_transition"), and `tests/integration/views_libs.rs`
 (`every_library_reads_back_in_liberty_db_with_the_kits_structure`) checks every transition up to
 each input's max_transition against the output's limit. COUT is still a pass output: a driven
