@@ -9,6 +9,12 @@ outputs of `gatelabs build` and `gatelabs grade` on these sources, trimmed where
 (`tests/cases/tg_1/worked_split`, `tests/cases/mux2i_1/worked`), so `make test` grades
 them as shown here.
 
+Runs: `gatelabs build` and `gatelabs grade --lab <lab>` (`target/release/gatelabs`, pinned with
+`taskset -c 4,5`) on the two sources shown and on their variants written under `build/` (tg_1 in
+separate columns, with the skeleton's script and at n 0.52 / p 0.64 um; mux2i_1 at the low ends
+of its ranges, at n 0.65 um, p 0.66 um and p 0.68 um), commit e11cd6d (the sources of daaf210),
+2026-12-18 14:07-14:09 UTC. Every output and figure below is from these runs.
+
 ## tg_1: a transmission gate
 
 ### The device list
@@ -90,7 +96,7 @@ router negotiated
 
 ```text
 $ gatelabs build my_tg_1/
-built tg_1 in 0.53 s
+built tg_1 in 0.32 s
 $ gatelabs grade --lab tg_1 my_tg_1/
 lab tg_1, submission my_tg_1 (my_tg_1/): 8 of 8 checks pass, score 8.00 / 8
 check        score  reason
@@ -207,7 +213,7 @@ router negotiated
 
 ```text
 $ gatelabs build my_mux2i_1/
-built mux2i_1 in 1.17 s
+built mux2i_1 in 1.06 s
 $ gatelabs grade --lab mux2i_1 my_mux2i_1/
 lab mux2i_1, submission my_mux2i_1 (my_mux2i_1/): 8 of 8 checks pass, score 8.00 / 8
 check        score  reason
