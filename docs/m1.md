@@ -2,9 +2,12 @@
 
 The four M1 cells (mux2i_1, xnx2_1, cplsum_1, tgmaj_1) and the nearest kit cells were all measured
 with our characterizer (`src/charz`), on the same bench and at the same corner. To reproduce:
-`cargo run --release --example m1_bench` (`examples/m1_bench.rs`, about 40 s; it writes into `build/m1_bench/`).
+`cargo run --release --example m1_bench` (`examples/m1_bench.rs`; it writes into `build/m1_bench/`).
 
 ## Bench
+
+Values: examples/m1_bench.rs (`SLEW_NS`, `LOAD_PF`, the corner, the cells and their complement
+pins); 1/2 C V^2 is of that load at 1.80 V.
 
 - **Corner**: tt, 27 C, 1.80 V (`tt_027C_1v80`).
 - **Bench point**: input slew 0.122 ns (20-80 %) and output load 9.52 fF. This is the middle of the
@@ -24,11 +27,21 @@ with our characterizer (`src/charz`), on the same bench and at the same corner. 
     ideal complement of H, as in the Liberty runs.
 - **Sources**:
   - *post-layout*: each cell's committed `cells/<cell>/<cell>__tt_027C_1v80.lib`, characterized on the Magic
-    extraction. That netlist has diffusion areas/perimeters and parasitic C, but no R.
+    extraction. The files the table below read (at 15349f5) were characterized on the netlist with
+    diffusion areas/perimeters and parasitic C, but no R; the files committed now are characterized
+    on the R+C extraction (docs/liberty.md).
   - *schematic*: the cell's reference netlist, its `.cdl` (transistors only).
   - *kit spice*: `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`.
 
 ## Table
+
+Run not recorded: `cargo run --release --example m1_bench` at 15349f5, which committed this table
+with the cells as they were then (cplsum_1 has since been redrawn: docs/m2_cells.md); its date is
+not on record. The kit Liberty's delays in the paragraph under the table were read at the same
+point; how is not on record. A rerun at daaf210 (2026-12-18 13:45-13:46 UTC, cores 4,5) stopped
+after 7 of its 8 characterization jobs: the schematic of tgmaj_1 did not simulate (ngspice
+"timestep too small" at the source driving HN, arc CIN->COUT), so it printed no table and the
+rows below were not refreshed.
 
 Bench point: input slew 0.122474 ns, load 0.00952061 pF, tt_027C_1v80.
 
@@ -57,6 +70,9 @@ bench on the kit's transistor netlist gives 0.252, 0.251, 0.252 and 0.331.
 
 ## How fair the comparison is
 
+Run not recorded: the figures of this section are those of the table above and of the kit
+Liberty's delays beside it (`m1_bench` at 15349f5, its date not on record).
+
 - **Kit rows are pre-layout; our post-layout rows are not.** The kit's spice netlist contains only
   transistors. It has no `ad/as/pd/ps`, so the device models see no source/drain junction capacitance,
   and it has no wiring C or R. The kit's own Liberty (characterized by SkyWater, presumably with
@@ -83,6 +99,11 @@ bench on the kit's transistor netlist gives 0.252, 0.251, 0.252 and 0.331.
 - **mux2i_1** is on par with the kit's: 8 devices against 10, and about the same delay and energy.
 
 ## cplsum_1 redesign (this round)
+
+Run not recorded: the simulations of this section (the first cell at ss, the sizing sweep, the
+alternatives) and the corner delays of its status were made for the redesign committed in
+15349f5; the scripts of the sweep and the alternatives are not in the repository, and their
+dates are not on record.
 
 The first cplsum_1 was 7 devices: two pass nfets (H: CIN->PN, HN: CINN->PN), a CIN inverter, an
 output inverter and a pfet keeper gated by S. Its liberties at ss_027C_1v60 and ss_n40C_1v60 left the
@@ -126,6 +147,11 @@ cell out: with CIN falling and H = 0, S took about 3 ns or never fell below 20 %
   - ss: 0.51 / 0.45 / 0.39 ns at -40 / 27 / 125 C.
 
 ## Shrinking attempts (this round)
+
+Run not recorded: the builds and searches of this section were made in the round of 15349f5 and,
+for the negotiated router and the shared-tail comparison, with `tests/cases/xnx2_1/shared_tail_12`
+(0c6b8e1; its README gives the counts and the comparison's bench); their commands and dates are not on
+record.
 
 - **tgmaj_1 at 4 sites (5 columns)**: 432 builds failed. They covered both device orientations, all
   six orders of A/CIN/COUT, met1 cost 0/1/3, bend cost 10/100, via cost 300/1000 and widths
