@@ -2,9 +2,9 @@
 
 Measured on this machine with the tools of `/work/shared/notes/toolchain.md`. Every number
 below comes from a run, none is estimated; not every one was run again on the cells as they
-are now. Rerun: the three tables between the `make crossing` markers, by `taskset -c 4,5 make
-crossing` at 0821933 (the code of 977e881; only documents changed since), 2026-12-18
-13:29-13:31 UTC (PASS, 121 s wall), which wrote them back unchanged from 6b433c8, where they
+are now. Rerun: the three tables between the `make crossing` markers (run: `taskset -c 4,5 make
+crossing`, commit 0821933, the code of 977e881 with only documents changed since, 2026-12-18
+13:29-13:31 UTC, PASS, 121 s wall), which wrote them back unchanged from 6b433c8, where they
 were first written. Not rerun for this page, each holding for the run it names: the sign-off
 table (its run is not named here: run not recorded), the end-of-hold currents in "Why a rest
 window", the damaged and diode-load copies' currents, the Liberty ratios at VDDL 1.0 V, the
@@ -39,6 +39,11 @@ in three placements: between stacks of kit tap cells, in the two-row abutment ar
 flipped, copies mirrored), and between a single-height kit row below (flipped, sharing the
 bottom VGND rail: inv_1, nand2_1, nor2_1, buf_1, a21oi_1) and one above.
 
+Run not recorded: the `gatelabs signoff` runs behind this table; their commit and date are not on
+record. docs/signoff.md is a later `make check` of all sixteen cells (ba62825, 2026-12-18), with
+the DRC, LVS and XOR results of the cells as they are now (its XOR for lsup_1: no kit cell of its
+size).
+
 | cell | function | size (um) | Magic / KLayout, 3 placements | LVS | XOR |
 |---|---|---|---|---|---|
 | lsup_1 | X = A, A from VDDL | 7.36 x 5.44 | 0 / 0 in each | unique, VDDL its own pin | closest kit cell lpflow_lsbuf_lh_isowell_4, 34.0 um2 XOR |
@@ -72,11 +77,12 @@ at 0. Each level of A lasts 60 ns: a 30 ns hold, then a 30 ns rest window. Rise:
 X 90 % of X's supply (VDDH, or VDDL for lsdn_1); fall: A 50 % to X 10 %. X is judged at the
 end of each hold. Static current: the average over the last nanosecond of each rest window,
 per supply; the larger of the two levels' is reported. One ngspice session (one thread) per
-process, each in its own run folder, 45 points a cell.
+process, each in its own run folder, 45 points a cell (values: src/crossing.rs, `Sweep::full`,
+`SWING_HIGH`, `SWING_LOW`, `STATIC_WINDOW_NS`).
 
 Pass rule: at every point X flips both ways inside the hold and ends it at >= 90 % / <= 10 %
 of its supply; in the grader's `contention` check the static current must also stay within
-the lab's limit (below).
+the lab's limit (below) (values: src/crossing.rs; src/grade/checks/contention.rs).
 
 Why a rest window: measured at the end of the hold instead, as the check first did, lsdn_1's
 worst "static" current was 108.55 nA at ss -40 C, VDDL 1.0 V, where X takes 27.4 ns of the
@@ -87,7 +93,13 @@ long (120 ns) no static current of the four references moved by more than 0.0005
 tests/integration/m3_lsup.rs checks that for lsdn_1 at every point (within 0.01 nA), and that
 without a rest window the same comparison fails at ss -40 C, VDDL 1.0 V. The kit cell's
 largest current at the hold's end was a transition current too (18.2 nA from VDDL at ss
--40 C, VDDL 1.0 V, after its 23.5 ns fall); at rest its largest is leakage at ff 125 C.
+-40 C, VDDL 1.0 V, after its 23.5 ns fall); at rest its largest is leakage at ff 125 C (run not
+recorded: the sweep of the check that measured at the end of the hold, and the sweep with the
+120 ns rest window; their commands, commits and dates are not on record).
+
+Run: `taskset -c 4,5 make crossing`, commit 0821933 (the code of 977e881), 2026-12-18
+13:29-13:31 UTC, PASS, 121 s wall: the three tables between its markers (the two below and the
+limits under "Labs"), written back unchanged from 6b433c8.
 
 <!-- crossing summary: begin (make crossing) -->
 | cell | netlist | points that pass | worst flip (ps) | at | X at the end of the holds: lowest high / highest low (of its supply) | worst static current (nA) | at |
@@ -157,7 +169,8 @@ leakage at ff 125 C.
 
 The damaged copy (tests/integration/m3_lsup.rs, and the grader case `weak_pulldown`): the input nfets
 narrowed from 0.65 to 0.42 um. It never flips at ss -40 C and ss 27 C with VDDL 1.0 V
-(at ss 27 C it sits between the rails drawing 31 uA from VDDH): the check fails. It still
+(at ss 27 C it sits between the rails drawing 31 uA from VDDH; run not recorded: the sweep of the
+damaged copy, its command, commit and date not on record): the check fails. It still
 passes the grader's two-corner simulation, which grades ss at VPWR 1.6 V.
 
 ## Labs
@@ -176,6 +189,9 @@ Static-current limits: each shifter lab's `static_current_limit_na` is ten times
 reference's worst static current at rest over the 45 points, rounded up to a whole nA.
 `make crossing` writes this table from its sweep and fails if a lab.toml is off that rule.
 
+Run: `taskset -c 4,5 make crossing`, commit 0821933 (the code of 977e881), 2026-12-18
+13:29-13:31 UTC, PASS: the limits table below; the figures after it name their runs.
+
 <!-- crossing limits: begin (make crossing) -->
 | lab | reference's worst (nA) | at | ten times that, rounded up (nA) | limit in lab.toml (nA) |
 |---|---|---|---|---|
@@ -186,12 +202,13 @@ reference's worst static current at rest over the 45 points, rounded up to a who
 <!-- crossing limits: end -->
 
 lsup_1 with its cross-coupled loads drawn diode-connected (grader case `diode_loads`)
-flips with full swing everywhere but draws 28-63 uA at rest: it passed contention before
-the limit and fails it now.
+flips with full swing everywhere but draws 28-63 uA at rest (run not recorded: the sweep of that
+case, its command, commit and date not on record): it passed contention before the limit and
+fails it now.
 
 - lsup_1: reference passes all 8 checks; `vddl_via_cut` (the via onto the VDDL pfet's
   source removed) fails lvs and contention (its 2 ns-vector simulation still passes: the
-  floating source holds charge); `weak_pulldown` fails lvs (widths) and contention;
+  floating source holds charge; values: src/grade/sim.rs, `HOLD_NS`); `weak_pulldown` fails lvs (widths) and contention;
   the skeleton (device list, empty strips) fails build and scores 0, with or without
   `router negotiated` added.
 - isolo_1: the planted M3 fault `swapped_enable` (data and isolation enable swapped,
@@ -215,7 +232,8 @@ Each shifter is characterized at every VDDL of the sweep above that the corner's
 inputs of the VDDL domain driven from 0 to VDDL and every threshold at its own pin's supply
 (docs/liberty.md, "Level shifters: one library per VDDL"). Before these per-VDDL libraries a
 shifter was characterized at VDDL = VPWR only, like the kit (LOWLVPWR = 1.8 V in its tt library): at tt, the smallest
-slew and load, lsup_1's delays at VDDL 1.0 V are 4.9 (rise) and 5.6 (fall) times those at 1.8 V. OpenSTA reads
+slew and load, lsup_1's delays at VDDL 1.0 V are 4.9 (rise) and 5.6 (fall) times those at 1.8 V
+(run not recorded: the libraries the ratios were read from, and when, are not on record). OpenSTA reads
 every file (tests/integration/views_libs.rs).
 
 ## Placement in context
@@ -225,6 +243,10 @@ ORFS (sky130hd) block, `blocks/domains/domains.v`. Kit cells drive every input o
 read every output: `buf_1` -> lsdn_1 -> the VDDL-domain net `a_l` -> lsup_1, lsup_2 (and lsiso_1)
 -> `nand2_1` / `buf_2`; `sleep` through a `buf_1` to the SLEEP pins; `inv_1` -> isolo_1 -> `inv_1`;
 lsup_1 -> isohi_1 -> `buf_1`. VDDL is its own supply net and block pin, never VPWR.
+
+Run: `blocks/domains/run.sh test`, commit 0099e2b, 2026-12-18, PASS in 68 s pinned to two cores:
+the routed block timed with each library in the table below and the figures around it; the
+max_capacitance values are the libraries' (cells/lsdn_1/). The runs after the table name theirs.
 
 The block's VDDL domain runs at 1.2 V (`flow.py --vddl`, default 1.2): ORFS and OpenSTA read
 `build/lib/gatelabs__tt_027C_1v80_vddl1v20.lib`, and OpenSTA times the routed block with the
@@ -285,7 +307,8 @@ ORFS run, by the flow's entries that run one check alone on a given file (`--jud
 Magic, the kit deck and LVS of `DIR/6_final.gds` against the powered netlist from
 `DIR/6_final.odb`, the full run's sign-off code; `--judge-def FILE`: placement and VDDL strap;
 `--judge-pwr FILE`: the VDDL-net check). The LEF pin needs a run of its own (ORFS routes the copy).
-Run `.venv/bin/python tests/faults/run.py domains-lef domains-routed --nproc 2` on 2a78b94,
+
+Run: `.venv/bin/python tests/faults/run.py domains-lef domains-routed --nproc 2`, commit 2a78b94,
 2026-12-18, pinned to two cores (`taskset -c 6,7`), after `run.sh test` there: RESULT: PASS in 61 s
 (domains-lef 51 s, domains-routed 9 s), each fault caught by its check:
 
@@ -306,7 +329,9 @@ Run `.venv/bin/python tests/faults/run.py domains-lef domains-routed --nproc 2` 
 Each fault file made to change nothing, one at a time (the emptied files are not in the
 repository; same day), made the harness report that fault `NOT caught` (`RESULT: FAIL`), the other faults of its run still caught.
 
-Time, pinned to two cores (shared machine under load): 163 s without lsiso_1 when first measured
+Time, pinned to two cores (shared machine under load; run not recorded: runs of
+`blocks/domains/run.sh` before and after the lsiso_1 fix, their commits and dates not on
+record): 163 s without lsiso_1 when first measured
 (`taskset -c 0,1`; 147 s again before the lsiso_1 fix), with lsiso_1 119 s (`taskset -c 0,1`,
 routing 20 s) and 183 s (`taskset -c 5,6` while the grader tests ran on three other cores): the
 load on the machine moves it more than lsiso_1 does.
@@ -315,7 +340,8 @@ load on the machine moves it more than lsiso_1 does.
 4.085-4.415 um, cell coordinates, N) had no way out: X's met1 on the left (x 6.69-6.83) and above
 (y 4.86-5.00), QB's met1 below (y 3.84-3.98) and on the right (x 8.085-8.315 up to y 4.395), and
 the cell's own VDDL met2 strip (y 3.84-4.32) over it. TritonRoute ended with one short after its
-64 iterations (211-363 s of detailed routing, three runs), in either orientation; Magic and the
+64 iterations (211-363 s of detailed routing, three runs; run not recorded: their commands,
+commits and dates are not on record), in either orientation; Magic and the
 kit deck saw nothing, netgen `Netlists do not match`. The cell passed its own sign-off: its
 builder only asked for an L1M1 landing, which existed.
 
@@ -328,7 +354,8 @@ The fix, in the cell and in the builder:
   now holds a source with SLEEP closed in by kept met1 and li1 blockages). Sign-off unchanged: Magic drc(full)
   and the kit deck 0 between taps, in the array and beside kit rows, abutment 0 of 1772
   junctions, LVS unique; `gatelabs crossing cells/lsiso_1`: 45 of 45 points, worst flip 21.2 ns
-  (ss -40 C, VDDL 1.0 V), static 1.09 nA. Its Liberty needs `make temps` again (tt checked in
+  (ss -40 C, VDDL 1.0 V), static 1.09 nA (run not recorded: the sign-off and sweep of the fix,
+  their commit and date not on record). Its Liberty needs `make temps` again (tt checked in
   build/: SLEEP 2.17 fF, was 2.20).
 - The builder's pin check (`Layout::pin_exit`, src/layout.rs) now asks for a way out of every
   signal pin as OpenROAD's detailed router finds one in the sky130hd flow: from a legal L1M1
@@ -346,7 +373,8 @@ The fix, in the cell and in the builder:
   cells/ pass with unchanged layouts except lsiso_1 (tests/integration/pin_exit.rs); the old lsiso_1 fails
   on SLEEP (and, in the first routing pass the message reports, A).
 - `blocks/domains/run.sh all` with every M3 cell: PASS (router DRC 0, Magic 0, kit deck 0,
-  `Circuits match uniquely`), 161 s pinned to two cores. TritonRoute took SLEEP out along the
+  `Circuits match uniquely`), 161 s pinned to two cores (run not recorded: its commit and date are
+  not on record). TritonRoute took SLEEP out along the
   track at y 4.25 through the (mirrored, FN) edge. The CI stage (`run.sh`, then with the VDDL-VPWR
   short, which netgen now also sees on lsiso_1's VDDL pin) and `run.sh damaged-lef` (modes run.sh
   had then; their faults are files under tests/faults/ now) include lsiso_1 and pass (`--without`
