@@ -1,5 +1,5 @@
 //! The M2 adder bench: our adders beside the kit's, both extracted with parasitics, measured
-//! the way the seed paper ([`report::SEED_TITLE`]) measures (worst-case delay, average power, PDP),
+//! the way [`report::PAPER_TITLE`] measures (worst-case delay, average power, PDP),
 //! power and PDP both from the cell supply alone and with the energy drawn through the input
 //! pins added (see [`deck`]), over
 //! VDD 1.0-1.8 V and -40/27/125 C at tt, plus ss and ff at 1.8 V 27 C: `gatelabs adders`.

@@ -1,6 +1,6 @@
 //! The bench's outputs: `sweep.csv` (one row per cell and point, FAIL rows kept with their
 //! reason) and the Markdown report (tables per metric, kit cells first, the goals, every
-//! failure, the timestep check, the plots and the seed's Table 1 as context).
+//! failure, the timestep check, the plots and Table 1 of [`PAPER_TITLE`] as context).
 use super::{PointResult, Status, StepCheck, SweepPoint};
 use super::cells::CellSource;
 use crate::charz::corner::Process;
@@ -8,8 +8,9 @@ use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::Path;
 
-/// The CSV header: the columns issue 12 named (`avg_power_uw` and `pdp_fj` are the cell
-/// supply's alone), then those of the input pins' power and the totals (issue 25), then status.
+/// The CSV header: the point, the worst delay, the cell supply's power and PDP
+/// (`avg_power_uw`, `pdp_fj`, that supply's alone), the input pins' power, the totals (cell
+/// supply plus input pins) and the status.
 pub const CSV_HEADER: &str =
     "cell,corner,temp_c,vdd,worst_delay_ps,avg_power_uw,pdp_fj,input_power_uw,total_power_uw,total_pdp_fj,status";
 /// How many columns [`CSV_HEADER`] names.
@@ -229,15 +230,17 @@ pub fn step_line(k: &StepCheck) -> String {
     }
 }
 
-/// The seed paper the M2 bench follows, cited by its title (../shared/seeds/INDEX.md).
-pub const SEED_TITLE: &str = "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)";
+/// The paper the M2 bench follows, cited by its title (../shared/seeds/INDEX.md).
+pub const PAPER_TITLE: &str = "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)";
 
-/// Table 1 of [`SEED_TITLE`] (1.8 V, 50 MHz): name, power uW, delay ps, PDP fJ, devices.
-const SEED_TABLE_1: [(&str, f64, f64, f64, u32); 4] = [
-    ("[1] CPL + TG hybrid", 23.5, 445.0, 10.46, 26),
-    ("[6] BBL-PT hybrid", 19.8, 493.0, 9.76, 23),
-    ("[7] PT + static CMOS hybrid", 26.4, 528.0, 13.94, 24),
-    ("proposed DCVSL-CPL-TG (our fa16_1)", 14.6, 426.0, 6.22, 16),
+/// Table 1 of [`PAPER_TITLE`] (1.8 V, 50 MHz): name, power uW, delay ps, PDP fJ, devices.
+/// Each adder is named in the paper's words: the three it compares with as its section 1
+/// describes them (Fig. 1 (a), (b), (c)), its own as section 3 does.
+const PAPER_TABLE_1: [(&str, f64, f64, f64, u32); 4] = [
+    ("complementary pass-transistor and transmission-gate logic (section 1, Fig. 1 (a))", 23.5, 445.0, 10.46, 26),
+    ("branch-based logic and pass-transistor, BBL-PT (section 1, Fig. 1 (b))", 19.8, 493.0, 9.76, 23),
+    ("pass-transistor and static CMOS logic (section 1, Fig. 1 (c))", 26.4, 528.0, 13.94, 24),
+    ("proposed DCVSL-CPL-TG (section 3; our fa16_1)", 14.6, 426.0, 6.22, 16),
 ];
 
 /// The ripple-carry chain document beside this report (blocks/chains/table.py writes it).
@@ -292,7 +295,7 @@ pub fn markdown(
     writeln!(t, "- Four sources at the same voltage: the cell alone (its supply power is the cell's), the driver chains into the cell pins, a reference copy of those chains (below), and the loads.")?;
     writeln!(t, "- Pattern: every ordered pair of input vectors (56 transitions for three inputs, 12 for two), one vector per 10 ns slot.")?;
     writeln!(t, "- Worst delay: the largest 50 %-to-50 % delay from a switching cell input pin to an output pin over every transition that switches an output.")?;
-    writeln!(t, "- Average power, two figures, each an energy over the transition slots divided by their time: **supply only**, the cell supply's energy (all the bench reported before issue 25); **total**, that plus the energy the cell draws through its input pins. PDP: the worst delay times each; the goals use the total.")?;
+    writeln!(t, "- Average power, two figures, each an energy over the transition slots divided by their time: **supply only**, the cell supply's energy alone; **total**, that plus the energy the cell draws through its input pins. PDP: the worst delay times each; the goals use the total.")?;
     writeln!(t, "- Input energy: the driver chains into the cell pins sit on one supply; a copy of every chain, driven by the same ideal source, sits on another with its end left open (the reference load). The input energy is the first supply's energy less the second's: the charge the pins take, the short-circuit energy a pin's slower edge costs its driver, and the charge a pin passes on through a transmission gate to an output and its load (tgmaj_1's COUT is charged from A or CIN, so its drivers pay for it, and that is in the total). Left out, for every cell alike: the drivers' energy into open ends, and the loads' own supply (as before). Chosen over each input's charge times VDD, which needs a rule for charge a pin hands back to its driver (sunk to ground, paid by no driver supply) and misses the driver's short-circuit part; the difference of the two supplies needs neither. Applied the same way to our cells and the kit's.")?;
     writeln!(t, "- FAIL: an output on the wrong side of 20 % / 80 % of VDD at the end of any slot, an expected output edge missing, or a simulation that did not finish; the reason is kept in the CSV.")?;
     writeln!(t, "- A cell that passes inputs through transmission gates shows little supply-only power: its energy is in the input column and the total. tgmaj_1's VPWR biases only its p devices' well, so its supply-only figure is leakage and junction displacement currents, near zero, its sign and size following the time step.")?;
@@ -399,9 +402,9 @@ pub fn markdown(
             r.map_or("-", |r| if r.status == Status::Ok { "ok" } else { "FAIL" }),
         )?;
     }
-    writeln!(t, "\nBeside it, as context only, Table 1 of \"{SEED_TITLE}\" (section 4, Simulation results): 1.8 V, 50 MHz, room temperature. Not SKY130 and not comparable number for number: another process, simulator and testbench sizing; the paper does not say whether its power counts what the input buffers spend on the cell's inputs.\n")?;
-    writeln!(t, "| adder (seed Table 1) | power (uW) | delay (ps) | PDP (fJ) | transistors |\n|---|---|---|---|---|")?;
-    for (name, p, d, pdp, n) in SEED_TABLE_1 {
+    writeln!(t, "\nBeside it, as context only, Table 1 of \"{PAPER_TITLE}\" (section 4, Simulation results): 1.8 V, 50 MHz, room temperature. Not SKY130 and not comparable number for number: another process, simulator and testbench sizing; the paper does not say whether its power counts what the input buffers spend on the cell's inputs.\n")?;
+    writeln!(t, "| adder (the paper's Table 1) | power (uW) | delay (ps) | PDP (fJ) | transistors |\n|---|---|---|---|---|")?;
+    for (name, p, d, pdp, n) in PAPER_TABLE_1 {
         writeln!(t, "| {name} | {p} | {d} | {pdp} | {n} |")?;
     }
     writeln!(t)?;
