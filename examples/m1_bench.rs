@@ -1,5 +1,5 @@
 //! The M1 comparison bench behind docs/m1.md: the nearest kit cells and our M1 cells' own
-//! schematics (the hand-written CDL, no layout parasitics) characterized with our
+//! schematics (their CDL, no layout parasitics) characterized with our
 //! characterizer at tt 27 C 1.8 V, then one bench point read from those libraries and from
 //! each cell's committed post-layout Liberty file `cells/<cell>/<cell>__tt_027C_1v80.lib`.
 //!

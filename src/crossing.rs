@@ -49,7 +49,8 @@ pub struct Sweep {
 }
 
 impl Sweep {
-    /// The sweep: ss/tt/ff at -40/27/125 C with VDDL 1.0..1.8 V into VDDH 1.8 V.
+    /// The full sweep: ss/tt/ff at -40/27/125 C with VDDL 1.0..1.8 V in 0.2 V steps into
+    /// VDDH 1.8 V (the specification's range, section 6.1).
     /// The rest window is as long as the hold: a flip that ends inside the hold has
     /// another hold to settle. For every reference, a window four times as long moves no
     /// static current by 0.001 nA (docs/m3.md; lsdn_1, whose X takes 27.4 ns of the hold

@@ -65,7 +65,7 @@ WORK = f"{REPO}/build/blocks/chains"  # the default <work>
 FA_PINS = {"A": "input", "B": "input", "CIN": "input", "SUM": "output", "COUT": "output"}
 KIT_VERILOG = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 RANDOM_PAIRS = 50
-SEED = 14  # the issue number: the same vectors on every run
+SEED = 14  # fixed: the same vectors on every run
 # Input ramp 0 -> 100 % (the 20-80 % slew given to OpenSTA is 60 % of it) and output load, used
 # alike in OpenSTA and ngspice so the two delays are comparable.
 RAMP_PS = 100.0

@@ -1,8 +1,8 @@
 """Shared steps of the block flows under blocks/ (allcells, the ripple-carry chains): ORFS place
-and route on sky130hd of a hand-written structural netlist, then sign-off of the merged
-6_final.gds: Magic drc(full), the kit KLayout deck, Magic extraction + netgen LVS against
-OpenROAD's powered netlist. The flows plant no fault: tests/faults/run.py plants each in a copy of
-what a flow reads and runs the flow on it.
+and route on sky130hd of a structural netlist (written by the block's flow or committed; not
+synthesized), then sign-off of the merged 6_final.gds: Magic drc(full), the kit KLayout deck,
+Magic extraction + netgen LVS against OpenROAD's powered netlist. The flows plant no fault:
+tests/faults/run.py plants each in a copy of what a flow reads and runs the flow on it.
 
 Every verdict is parsed from tool output (ORFS, netgen and klayout exit 0 on failure). Every step
 writes under the caller's work folder and records its wall time in TIMES (for information only:

@@ -5,7 +5,7 @@ add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPB$}
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VGND$} -ground
 add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VNB$}
 global_connect
-# The hand-written netlist is the design: no resizing, buffering or removal of its cells and nets.
+# The block's structural netlist (written by its flow or committed, not synthesized) is the design: no resizing, buffering or removal of its cells and nets.
 set_dont_touch [get_cells *]
 # signal nets only: PDN must still add pins (bterms) to the supply nets
 foreach net [[ord::get_db_block] getNets] {

@@ -67,7 +67,7 @@ def main():
                 fail("%s spans %d rows and would start on flipped row %d" % (item["cell"], rows, row))
             if cell_rows != rows and cell_rows != 1:
                 fail("%s is %d rows high in a band of %d" % (item["cell"], cell_rows, rows))
-            copies = range(rows) if cell_rows == 1 else [0]
+            copies = range(rows if cell_rows == 1 else 1)
             for k in copies:
                 flipped = cell_rows == 1 and (row + k) % 2 == 1
                 t = trans(x, (row + k) * KIT_ROW_HEIGHT, box, flipped, item.get("mirror", False))

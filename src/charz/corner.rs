@@ -54,8 +54,8 @@ pub const TEMPERATURES_C: [f64; 3] = [-40.0, 27.0, 125.0];
 
 /// The low supplies (VDDL) a level shifter is characterized at: the specification's range,
 /// "VDDL 1.0 to 1.8 V into VDDH 1.8 V" (section 6, "M3: domain-crossing labs", 6.1), at the
-/// five values issue 25 names (the flip sweep's, `crossing::Sweep::full`), each one only at
-/// the corners whose supply it does not exceed ([`Corner::low_supply_corners`]).
+/// range's five values in 0.2 V steps (the flip sweep's, `crossing::Sweep::full`), each one
+/// only at the corners whose supply it does not exceed ([`Corner::low_supply_corners`]).
 pub const LOW_SUPPLY_VOLTS: [f64; 5] = [1.0, 1.2, 1.4, 1.6, 1.8];
 
 impl Corner {

@@ -109,7 +109,7 @@ pub const PROPTEST_SEED: u64 = 0x6761_7465_6c61_6273;
 /// A property test's configuration: `cases` cases drawn by ChaCha from [`PROPTEST_SEED`],
 /// so every run, here or in CI, tries the same inputs; no failure-persistence file is
 /// written into the tree (a failure prints its shrunk input), and no PROPTEST_* variable
-/// changes the seed, the case count, a time limit or forking, since each is set here.
+/// changes the fixed seed, the case count, a time limit or forking, since each is set here.
 pub fn fixed_seed(cases: u32) -> ProptestConfig {
     ProptestConfig {
         cases,

@@ -1,5 +1,5 @@
 //! The full sign-off of one library cell: DRC in both decks between kit taps and in an
-//! abutment array, extraction, LVS against the hand-written CDL, and XOR uniqueness
+//! abutment array, extraction, LVS against the cell's schematic (its CDL), and XOR uniqueness
 //! against the kit; for a set of cells, also their abutment check. Every stage's time is
 //! kept so slow stages show up in CI logs.
 use super::{abutment_array, beside_kit_rows, check_abutment, extract, klayout_drc, lvs, magic_drc, tap_wrap, xor_against_kit, AbutCell, DrcReport, LvsReport, XorReport};

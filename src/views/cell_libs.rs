@@ -34,7 +34,7 @@ fn short_name(cell_dir: &Path) -> String {
 }
 
 /// Whether the cell of `cell_dir` is a level shifter: its CDL's `.subckt` line (the
-/// hand-written netlist, `<cell_dir>/<cell>.cdl`) has the low supply pin VDDL.
+/// schematic, `<cell_dir>/<cell>.cdl`) has the low supply pin VDDL.
 pub fn has_low_supply(cell_dir: &Path) -> Result<bool> {
     let short = short_name(cell_dir);
     let cdl = cell_dir.join(format!("{short}.cdl"));
@@ -168,7 +168,7 @@ fn parse(text: &str, path: &Path) -> Result<Parsed> {
     Ok(p)
 }
 
-/// Fail unless `header` is what the writer gives for these facts: a hand-edited or stale
+/// Fail unless `header` is what the writer gives for these facts: an edited or stale
 /// header would otherwise leak into the merged library.
 fn check_header(p: &Parsed, corner: &Corner, path: &Path) -> Result<()> {
     let expected = library_header(&p.name, corner, &p.low_power, &p.sizes)?;

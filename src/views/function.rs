@@ -1,5 +1,5 @@
-//! A cell's logic function, read from its hand-written Verilog model (the single source of
-//! the function): iverilog runs the model over every input vector, and each output's truth
+//! A cell's logic function, read from its Verilog model, cells/<cell>/<cell>.v (the single
+//! source of the function): iverilog runs the model over every input vector, and each output's truth
 //! table becomes a Liberty sum of products.
 //!
 //! Vectors where an output is `z` make it a three-state output: its `function` is minimized

@@ -11,7 +11,7 @@
 //! difference on a matched device passes when the layout's total W lies in that device's
 //! range and fails naming the device, the value and the range otherwise; nf and m (the
 //! finger count) are the student's choice. What netgen 1.5.321 was seen to report, on
-//! hand-written netlists and on Magic's extraction of the lab cells: it merges parallel
+//! the labs' reference netlists (CDL) and Magic's extraction of the lab cells: it merges parallel
 //! devices on both sides before comparing ("Merged 2 parallel devices") and compares
 //! total widths (two fingers of 0.4 um against one 0.64 um device: `w circuit1: 0.8
 //! circuit2: 0.64`; 3 x 0.42 against 2 x 0.65: 1.26 and 1.3; 0.42 + 0.5 against 2 x 0.65:

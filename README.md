@@ -33,7 +33,7 @@ but `PATH`, `PDK_ROOT`, `HOME`, `GATELABS_PYTHON` and cargo's `CARGO_*`
 (`tests/integration/env_reads.rs`). Every folder under `cells/` must hold its committed `.sym`
 and `.lef`, and every lab under `labs/` its grader cases in `tests/cases/<lab>/cases.toml`:
 one that lacks them fails the suite.
-Among the checks: every cell's netgen LVS against its hand-written CDL, and copies of that CDL
+Among the checks: every cell's netgen LVS against its schematic (its CDL), and copies of that CDL
 with one device's W or L just past netgen's tolerance (must fail, naming device and property) and
 just inside it (must match); a DRC or LVS report that cannot be read whole (missing, cut short,
 garbled) stops sign-off, grading and the block flows with an infrastructure error, never a
@@ -58,10 +58,11 @@ with Debian's Rust and the crates 189 s, build 302 s, unit tests 3 s (157), inte
 each; the 4-bit chains block, 395 s, is the longest); `git status` was clean after it. The same
 command on commit a74424c an hour later passed in 2825 s (47 min): the same work took 28 % more
 CPU that hour (docs/bench/ci.md); on 4c12ba2 in 2556 s (43 min). With every cell's sign-off LVS
-and the LVS edge copies (issue 34), the report tests (issue 35) and the first part of issue 25,
-the same command on a fresh clone of b4b478c (2026-12-18 01:26-02:15 UTC, the other cores nearly
-idle) passed in 2931 s (49 min): set-up 291 s, build 425 s, unit tests 3 s (187), integration
-tests 1620 s (153, none ignored), cells 6 s, block flows 586 s; `git status` was clean after it.
+and the LVS edge copies, the tests of the tools' reports read whole, and the Liberty measured at
+the output's last crossing and in every state of the other inputs, the same command on a fresh
+clone of b4b478c (2026-12-18 01:26-02:15 UTC, the other cores nearly idle) passed in 2931 s
+(49 min): set-up 291 s, build 425 s, unit tests 3 s (187), integration tests 1620 s (153, none
+ignored), cells 6 s, block flows 586 s; `git status` was clean after it.
 With the Liberty characterized on the R+C extraction, the level shifters at each VDDL and the
 adder bench's input energy, the same command on a fresh clone of 136cdc0 (2026-12-18
 06:04-06:51 UTC) passed in 2805 s (47 min): set-up 240 s, build 393 s, unit tests 2 s (202),
@@ -100,7 +101,7 @@ simulation; fa28_1's SUM LEF pin moved, caught by the chain's own part of the bl
 cut loose in an extracted netlist, caught by the body check) are tests in tests/faults/faults.toml,
 run by tests/faults/run.py on copies. The 8-bit chains are in `make chains` only. Measured pinned to two
 cores (`taskset -c 4,5`, `--nproc 2`, load 6-9 of 8 cores), the three 4-bit chains: one block each
-(before issue 24) 387 s wall, 581 s CPU (ORFS 77 + 51 + 51 s); one block for all, 268 s wall, 459 s
+(the flow before the chains shared one block) 387 s wall, 581 s CPU (ORFS 77 + 51 + 51 s); one block for all, 268 s wall, 459 s
 CPU (one ORFS run of 81 s, one sign-off of 16 s, two OpenSTA sessions, the same 18 ngspice runs).
 fa16_1 (TG carry, not restored) is listed as `fa16_1 4` and `fa16_1 8 buffer=sky130_fd_sc_hd__buf_1/4`: ripple4_fa16_1 passes unbuffered (in `make test`, a
 chain of the one 4-bit block), but unbuffered at 8 bits the carry did not settle within three OpenSTA worst delays
@@ -190,7 +191,7 @@ input vector (or every ordered pair) rather than a sample.
 ## Layout of the repository
 
 - `cells/<cell>/<cell>.<view>`: every view of a cell in one folder, like the kit's tree:
-  `.sym` symbolic source, `.route` router script, `.cdl` hand-written netlist, `.v` Verilog
+  `.sym` symbolic source, `.route` router script, `.cdl` schematic (the reference netlist), `.v` Verilog
   model, `.lef` (generated, committed; a test checks it equals the regenerated one),
   `<cell>__<corner>.lib` (its Liberty at each of the nine corners, `make temps`) and, for a
   cell without plain logic, `<cell>__<corner>.passgate.json`.

@@ -16,8 +16,8 @@ SLEEP is the isolation enable (as in the kit's lpflow_inputiso cells); its Liber
 carries `is_isolation_cell`, `isolation_cell_enable_pin` on SLEEP and
 `isolation_cell_data_pin` on A. Mixing the two up gives a cell that is DRC-clean and
 fully wired but clamps on the wrong pin: the build names the devices that sit between the
-wrong nets, LVS reports the pins of a hand-drawn cell, and the simulation the vectors
-where it matters.
+wrong nets, LVS reports the pins of a cell drawn in Magic or another editor (a `.mag` or
+`.gds`), and the simulation the vectors where it matters.
 
 What every lab shares is in [docs/labs.md](../../docs/labs.md); the grammar of the `.sym`
 and `.route` files is in [docs/format.md](../../docs/format.md).
