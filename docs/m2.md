@@ -2,7 +2,7 @@
 
 Written by `make adders` (`gatelabs adders`, src/adderbench/); do not edit. Every number: [m2/sweep.csv](m2/sweep.csv).
 
-Run: `gatelabs adders sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xnor2_1 fa16_1 fa28_1 fa28_2 ha_1 xnx8_1 xnx2_1 cplsum_1 tgmaj_1 --jobs 2 --out docs/m2 --report docs/m2.md` (what `make adders` runs), commit 04e9b3b, started 2026-12-18 04:07 UTC, 1481 s wall
+Run: `gatelabs adders sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__fa_2 sky130_fd_sc_hd__ha_1 sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xnor2_1 fa16_1 fa28_1 fa28_2 ha_1 xnx8_1 xnx2_1 cplsum_1 tgmaj_1 --jobs 2 --out docs/m2 --report docs/m2.md` (what `make adders` runs), commit 634247d, started 2026-12-18 13:26 UTC, 1160 s wall
 
 ## Bench
 
@@ -11,7 +11,7 @@ Run: `gatelabs adders sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__fa_2 sky130_fd_sc_h
 - Four sources at the same voltage: the cell alone (its supply power is the cell's), the driver chains into the cell pins, a reference copy of those chains (below), and the loads.
 - Pattern: every ordered pair of input vectors (56 transitions for three inputs, 12 for two), one vector per 10 ns slot.
 - Worst delay: the largest 50 %-to-50 % delay from a switching cell input pin to an output pin over every transition that switches an output.
-- Average power, two figures, each an energy over the transition slots divided by their time: **supply only**, the cell supply's energy (all the bench reported before issue 25); **total**, that plus the energy the cell draws through its input pins. PDP: the worst delay times each; the goals use the total.
+- Average power, two figures, each an energy over the transition slots divided by their time: **supply only**, the cell supply's energy alone; **total**, that plus the energy the cell draws through its input pins. PDP: the worst delay times each; the goals use the total.
 - Input energy: the driver chains into the cell pins sit on one supply; a copy of every chain, driven by the same ideal source, sits on another with its end left open (the reference load). The input energy is the first supply's energy less the second's: the charge the pins take, the short-circuit energy a pin's slower edge costs its driver, and the charge a pin passes on through a transmission gate to an output and its load (tgmaj_1's COUT is charged from A or CIN, so its drivers pay for it, and that is in the total). Left out, for every cell alike: the drivers' energy into open ends, and the loads' own supply (as before). Chosen over each input's charge times VDD, which needs a rule for charge a pin hands back to its driver (sunk to ground, paid by no driver supply) and misses the driver's short-circuit part; the difference of the two supplies needs neither. Applied the same way to our cells and the kit's.
 - FAIL: an output on the wrong side of 20 % / 80 % of VDD at the end of any slot, an expected output edge missing, or a simulation that did not finish; the reason is kept in the CSV.
 - A cell that passes inputs through transmission gates shows little supply-only power: its energy is in the input column and the total. tgmaj_1's VPWR biases only its p devices' well, so its supply-only figure is leakage and junction displacement currents, near zero, its sign and size following the time step.
@@ -178,12 +178,12 @@ Area against the kit's sites for the same function (fa16_1 <= 16, fa28_1 <= 16, 
 
 Beside it, as context only, Table 1 of "Hybrid-CMOS full adder (DCVSL XOR-XNOR, CPL sum, TG carry)" (section 4, Simulation results): 1.8 V, 50 MHz, room temperature. Not SKY130 and not comparable number for number: another process, simulator and testbench sizing; the paper does not say whether its power counts what the input buffers spend on the cell's inputs.
 
-| adder (seed Table 1) | power (uW) | delay (ps) | PDP (fJ) | transistors |
+| adder (the paper's Table 1) | power (uW) | delay (ps) | PDP (fJ) | transistors |
 |---|---|---|---|---|
-| [1] CPL + TG hybrid | 23.5 | 445 | 10.46 | 26 |
-| [6] BBL-PT hybrid | 19.8 | 493 | 9.76 | 23 |
-| [7] PT + static CMOS hybrid | 26.4 | 528 | 13.94 | 24 |
-| proposed DCVSL-CPL-TG (our fa16_1) | 14.6 | 426 | 6.22 | 16 |
+| complementary pass-transistor and transmission-gate logic (section 1, Fig. 1 (a)) | 23.5 | 445 | 10.46 | 26 |
+| branch-based logic and pass-transistor, BBL-PT (section 1, Fig. 1 (b)) | 19.8 | 493 | 9.76 | 23 |
+| pass-transistor and static CMOS logic (section 1, Fig. 1 (c)) | 26.4 | 528 | 13.94 | 24 |
+| proposed DCVSL-CPL-TG (section 3; our fa16_1) | 14.6 | 426 | 6.22 | 16 |
 
 ## Worst transitions at tt 1.8 V 27 C
 
