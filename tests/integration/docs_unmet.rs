@@ -69,7 +69,7 @@ const MISSED: &str = "(missed: ";
 const MET_SINCE: &str = "(met since ";
 
 /// Whether `phrase` stands in `text` as whole words (no letter, digit or `_` joined to it).
-fn has_phrase(text: &str, phrase: &str) -> bool {
+pub(crate) fn has_phrase(text: &str, phrase: &str) -> bool {
     let word = |c: Option<char>| c.is_some_and(|c| c.is_alphanumeric() || c == '_');
     text.match_indices(phrase)
         .any(|(at, _)| !word(text[..at].chars().next_back()) && !word(text[at + phrase.len()..].chars().next()))
@@ -109,7 +109,7 @@ fn code_spans(text: &str) -> Vec<std::ops::Range<usize>> {
 }
 
 /// `text` without its code spans.
-fn without_code(text: &str) -> String {
+pub(crate) fn without_code(text: &str) -> String {
     let mut out = String::new();
     let mut from = 0;
     for span in code_spans(text) {

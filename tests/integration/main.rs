@@ -22,6 +22,7 @@ mod docs_limits;
 mod docs_format;
 mod docs_labs;
 mod docs_unmet;
+mod docs_words;
 mod env_reads;
 mod faults_list;
 mod foundation;
