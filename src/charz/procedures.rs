@@ -43,7 +43,7 @@ const END_FRACTION: f64 = 0.995;
 /// again ([`unsettled`], [`stretched`]), each time with a stop [`SETTLE_STRETCH`] times
 /// longer: a level shifter's output on a low VDDL, or behind a slow contention flip, takes
 /// far longer than [`settle_ns`]'s RC allows (lsdn_1's X at tt 27 C, VDDL 1.0 V, 0.18 pF:
-/// 15.2 ns delay, 21.4 ns transition, against a 14 ns window). An output still not there
+/// 15.4 ns delay, 21.7 ns transition in the libraries of adf99f2, against a 14 ns window). An output still not there
 /// after the last run fails as before ("did not switch").
 pub const SETTLE_RETRIES: usize = 4;
 /// The factor each retry stretches the stop time by.
