@@ -23,6 +23,7 @@ mod docs_runs;
 mod docs_format;
 mod docs_labs;
 mod docs_unmet;
+mod docs_words;
 mod env_reads;
 mod faults_list;
 mod foundation;
