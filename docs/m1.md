@@ -41,7 +41,7 @@ not on record. The kit Liberty's delays in the paragraph under the table were re
 point; how is not on record. A rerun at daaf210 (2026-12-18 13:45-13:46 UTC, cores 4,5) stopped
 after 7 of its 8 characterization jobs: the schematic of tgmaj_1 did not simulate (ngspice
 "timestep too small" at the source driving HN, arc CIN->COUT), so it printed no table and the
-rows below were not refreshed.
+rows below were not refreshed (missed: the M1 bench reruns).
 
 Bench point: input slew 0.122474 ns, load 0.00952061 pF, tt_027C_1v80.
 

@@ -342,7 +342,7 @@ arrows below are also those of `make adders` at 04e9b3b, 2026-12-18 04:07 UTC, d
 At tt 1.8 V 27 C: 486.6 -> 478.4 ps, 2.044 -> 2.042 uW, 0.9949 -> 0.9771 fJ, 0.84 -> 0.83 x
 kit fa_1's 1.178 fJ; at ss 27 C 1.8 V: 626.4 ps, 1.264 fJ. fa16_1's delays in the table at the
 top predate this re-route (a characterization on the C-only extraction); its committed Liberty
-files were regenerated since, on the R+C extraction (f0039af), and `tests/integration/views_libs.rs`
+files were regenerated since, on the R+C extraction (ebf135e), and `tests/integration/views_libs.rs`
 holds them equal to a characterization of the cell as drawn
 (missed: fa16_1 correct at every sweep point).
 
