@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Planted faults of the block flows, run as tests (tests/faults/faults.toml, issue 38).
+"""Planted faults of the block flows, run as tests (tests/faults/faults.toml).
 
 A fault is a file in tests/faults/: a unified diff, or a Python script (run with the project's
 Python, which has KLayout's module, for a layout; a plain edit of a routed DEF). Its

@@ -1,4 +1,4 @@
-//! The M2 adder bench end to end on the CI subset: kit fa_1 and our fa16_1 and fa28_1
+//! The M2 adder bench end to end on its CI subset: kit fa_1 and our fa16_1 and fa28_1
 //! at tt 1.8 V 27 C and 1.0 V -40 C, and tgmaj_1 at tt 1.8 V 27 C, re-simulated and held to the
 //! committed docs/m2/sweep.csv (same status, a FAIL with the same reason, figures within 3 %:
 //! delay, both powers and both PDPs), and xnx2_1 and fa28_1 correct while a copy with one
@@ -128,7 +128,7 @@ fn failure_texts_compare_by_words_and_levels() {
     }
 }
 
-/// The cold low-supply point of the CI subset: tt 1.0 V -40 C.
+/// The cold low-supply point of the CI subset: tt 1.0 V -40 C.
 fn cold_low_supply() -> SweepPoint {
     SweepPoint::new(Process::Tt, -40.0, 1.0)
 }

@@ -1,4 +1,4 @@
-//! The adder bench's energy figures against an independent bench (issue 25, item 4): for a cell
+//! The adder bench's energy figures against an independent bench: for a cell
 //! at tt 1.8 V 27 C, a deck written here, sharing nothing with the bench's deck or measurement
 //! (src/adderbench/deck.rs, measure.rs) but the extracted cell, the kit's `inv_1` netlist and the
 //! kit's models (`models::spice_models`), measures the cell supply's energy and, for each driven

@@ -1,4 +1,4 @@
-//! Regression case of issue 25: a level shifter's Liberty at the VDDL it shifts from. lsup_1 was
+//! Regression case: a level shifter's Liberty at the VDDL it shifts from. lsup_1 was
 //! characterized with VDDL tied to VPWR only (one file per corner, `voltage_map ("VDDL", 1.8)` at
 //! tt), so STA of a path shifted up from 1.0 V used delays of 1.8 V. Here lsup_1 at tt 27 C with
 //! VDDL 1.0 V is simulated by a deck of this module's own (VDDL a source of its own at 1.0 V, A a

@@ -1,4 +1,4 @@
-//! Regression cases of issue 25 on Magic's R+C extraction, the netlist the Liberty files are
+//! Regression cases on Magic's R+C extraction, the netlist the Liberty files are
 //! characterized on (`<cell>.rc.spice` as Magic writes it, from views_support::prepared): each
 //! committed value against a simulation of this module's own, its deck and its measurement
 //! written here and sharing nothing with the characterizer but the kit's models

@@ -1,5 +1,5 @@
-//! xnx2_1's 12-site shared-tail placement (tests/cases/xnx2_1/shared_tail_12, issue 11
-//! item 3): no placement of its 21 columns routed (its README). This one, the closest, must
+//! xnx2_1's 12-site shared-tail placement (tests/cases/xnx2_1/shared_tail_12):
+//! no placement of its 21 columns routed (its README). This one, the closest, must
 //! keep failing to route until a router or placement change makes it route, and then be
 //! looked at again. Built from its own source alone: it is another circuit than the lab's,
 //! which the grader's build refuses before routing (its case in tests/cases/xnx2_1).

@@ -923,7 +923,7 @@ fn declared_transition_misses(unmet: &str) -> Vec<String> {
 #[test]
 fn a_transition_miss_is_read_from_the_unmet_lists_rows_about_max_transition() {
     let unmet = "| goal | measured | where | why |\n|---|---|---|---|\n\
-        | b_1 within max_transition (issue 25) | 5 ns | cells/b_1/b_1__tt_027C_1v80.lib, docs/liberty.md | slow |\n\
+        | b_1 within max_transition (docs/spec.toml `max_transition`) | 5 ns | cells/b_1/b_1__tt_027C_1v80.lib, docs/liberty.md | slow |\n\
         | a_1 max_capacitance at every corner | small | cells/a_1/a_1__tt_027C_1v80.lib | glitch |\n\
         | a_1 within max_transition | 2 ns | cells/a_1/a_1__ss_n40C_1v60.lib cells/a_1/a_1__ss_027C_1v60.lib | cold |\n";
     assert_eq!(

@@ -68,7 +68,7 @@ fails = ["build", "template", "drc_magic", "drc_klayout", "extract", "lvs", "sim
 reason = { check = "build", contains = "device MNIA (n, gate A, between AN and VGND) has no place in the strips" }
 total = 0.0
 
-# Issue 11 item 3: the 12-site shared-tail variant (12 devices), another circuit than the
+# The 12-site shared-tail variant (12 devices), another circuit than the
 # lab's 14 devices: the build names the lab's devices it lacks and its own the lab does
 # not list. (That it does not route is tests/integration/route_shared_tail.rs.)
 [[case]]

@@ -105,6 +105,12 @@ Run: **ci17**, `HOME=$(mktemp -d) CI=true taskset -c 4,5 bash .ci/run` on a fres
 tests), cells 5, block flows 354, planted faults in the outputs 173, gate 1), 4805 s of user CPU
 (193 %), `git status` clean after it; the nine docs_unmet tests 0.12 s together.
 
+Run: **ci18**, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of 977e881
+(the one list whole: docs_deliverables, docs_limits, docs_unmet), 2026-12-18 13:24-14:08 UTC, with
+helpers' builds, benches and a `make adders` run on four other cores: PASS in 2630 s (set-up about
+170, build 321, unit 2 (208 tests), integration 1639 (202 tests), cells 6, block flows 347, planted
+faults in the outputs 144, gate 1), 4674 s of user CPU (187 %), `git status` clean after it.
+
 Run: **ci4**, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of main at
 b49a5fd, 2026-12-17 13:05-14:06 UTC (as this document's first version, db59712, recorded it),
 with the machine's other six cores busy: 3636 s. An earlier run, kept for the trend.

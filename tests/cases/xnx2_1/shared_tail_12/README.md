@@ -1,4 +1,4 @@
-# xnx2_1 with shared tails, 12 sites (issue 11, item 3): does not route (missed: xnx2_1 shared-tail variant in 12 sites or fewer)
+# xnx2_1 with shared tails, 12 sites: does not route (missed: xnx2_1 shared-tail variant in 12 sites or fewer)
 
 The circuit: the reference's fourteen devices with the two pull-down networks sharing their
 lower nfets. Twelve devices: input inverters A (AN) and B (BN), tails P (gate A) and Q (gate AN)
