@@ -1,5 +1,7 @@
 # Sign-off of every cell
 
+## Every cell, `make check`
+
 Run: `taskset -c 6,7 make check` (`gatelabs signoff cells/*` on all sixteen cells, after `make cells`),
 commit ba62825 (cells and source as at 977e881), 2026-12-18 13:29-13:33 UTC, 218 s wall on two
 cores with other jobs on four of the machine's other cores; Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321.
@@ -190,7 +192,8 @@ the merged total by half the change) gets, in a copy of the CDL written under bu
 in another copy its L, times 1 + 1.5 t (past) and 1 + 0.5 t (inside), t being the tolerance the
 kit's setup file gives that property of that model, read from the file
 (`signoff::lvs::kit_property_tolerance`; 0.01 for all three models today, so x1.015 and x1.005).
-netgen measures a difference against the two values' mean: x1.015 is 1.49 % off, x1.005 0.50 %.
+netgen measures a difference against the two values' mean: x1.015 is 1.49 % off, x1.005 0.50 %
+(values: src/signoff/lvs.rs, from the kit's sky130A_setup.tcl).
 Past the tolerance the copy must fail LVS with one property mismatch naming that device and
 property, the device and net counts equal; inside it, the copy must match. The layout is the cell
 as built from its sources, the same GDS whose DRC in both decks grade_cases runs (each lab's
@@ -237,8 +240,8 @@ labels as `VNB VPB VGND VPWR A Y`), so LVS of an extracted kit cell fails on the
 the extraction is given the kit netlist's order first (`signoff::extract_in_order`,
 `signoff_lvs.rs`); the grader does the same with its lab's netlist (docs/labs.md).
 
-Run `cargo test --release --test integration -- signoff_lvs_cells:: views_pins:: --test-threads 2`
-pinned to two cores (`taskset -c 0,1`) at commit 93ce8af on 2026-12-18: the five views of every
+Run: `cargo test --release --test integration -- signoff_lvs_cells:: views_pins:: --test-threads 2`
+pinned to two cores (`taskset -c 0,1`) at commit 93ce8af, 2026-12-18: the five views of every
 cell in one order; all 32 swapped copies failed on the order alone with `Circuits match
 uniquely.` from netgen (tg_1's signals: `port order: layout A EN EN_B VGND VNB VPB VPWR Y vs
 reference EN A EN_B VGND VNB VPB VPWR Y`), 1.7 s after the extraction; the views of all 16 cells
@@ -345,7 +348,8 @@ Damaged copies the check must reject (`tests/integration/signoff_abut.rs`):
 - mux2i_1 with an lvtn box 0.05 um from its left edge: screen fails (lvtn space) against
   our cells, not against the kit (which draws no lvtn).
 
-Times (machine shared with other jobs): screen 2.4-4.2 s, layout 0.2-0.4 s, Magic 4.9-7.0 s,
+Times (run not recorded: the commits and dates of these runs are not on record; the 16-cell
+check of `make check` above, 2026-12-18, gives its own stage times) (machine shared with other jobs): screen 2.4-4.2 s, layout 0.2-0.4 s, Magic 4.9-7.0 s,
 KLayout 5.6-10.6 s per check (up to 8.8 / 15.7 / 17.0 s when the machine was busiest), so
 13-25 s per check. `tests/integration/signoff_abut.rs` (clean check, damaged-NPC check, lvtn screen)
 took 42.0 s pinned to two cores (`taskset -c 0,1`): that is what it adds to CI. The
@@ -384,7 +388,8 @@ The grader (`gatelabs grade`) uses the same screen and the same kit cover on eac
   (`abut::kit_array`, one layout, so each deck still runs twice per submission, not three
   times). Magic drc(full) does not check drawn NPC, so the npc case passes `drc_magic`.
 
-The references of all five labs of that time still passed every check (every lab's does now) (`tests/integration/grade_cases.rs`). Cost: see
+The references of all five labs of that time still passed every check (run not recorded: the
+commits and dates of the before and after runs of this paragraph are not on record) (every lab's does now) (`tests/integration/grade_cases.rs`). Cost: see
 docs/bench/grader.md (tg_1 reference alone 7.7 s before, 10.5 s after; a folder of 50 on four
 threads 4.0 s per submission before, 5.6 s after, in one session one after the other).
 `cargo test --release --test integration grade_cases::` pinned to two cores (`taskset -c 0,1`), before and
@@ -427,7 +432,7 @@ Run pinned to two cores (`taskset -c 2,3`), before the moved-cell check left the
 RESULT: PASS (3 abutted groups in one block, 10 cells: tg_1 mux2i_1 xnx2_1 cplsum_1 xnx8_1 ha_1 fa28_1 fa28_2 tgmaj_1 fa16_1)
 ```
 
-Until then each group was an ORFS run and a sign-off of its own: 184.5 s wall for the three
+Until then (run not recorded: the commits and dates of these runs are not on record) each group was an ORFS run and a sign-off of its own: 184.5 s wall for the three
 (PASS), against 100.7 s for the one block (PASS; ORFS 80.6 s, of it routing 36 s), both pinned
 to two cores (load average about 4 from other work on the machine).
 
@@ -439,7 +444,8 @@ moved mux2i_1's NPC band 0.2 um up (1.175-1.545 um,
 where it sat before the template rule) in the GDS the flow merges; it had to end with the kit deck
 reporting npc.1 (it did: `klayout drc 4 errors; npc.1:4 | by group: group 0 (tg_1 mux2i_1 xnx2_1
 cplsum_1 xnx8_1): 4`, Magic 0, LVS unique), and the row check run on a copy of the DEF with one
-cell a site to the right had to see the gap (`u0_tg_1 | u1_mux2i_1: gap 0.460 um`). 67.7 s before
+cell a site to the right had to see the gap (`u0_tg_1 | u1_mux2i_1: gap 0.460 um`) (run not recorded:
+the commits and dates of the times here are not on record). 67.7 s before
 the groups shared a block and 70.5 s after, pinned to two cores. Both
 were stages of `make test` (scripts/test.sh); in a full `make test` pinned to two cores (529 s,
 load average 10-14) they took 35 s and 39 s, like the plain block (35 s) and its damaged copy
@@ -450,7 +456,7 @@ Now the flow plants nothing; the faults are copies made by `tests/faults/run.py`
 (tests/faults/allcells_first5.txt) with mux2i_1's band moved in the copy's GDS
 (tests/faults/allcells_mux2i_1_npc.py), and `allcells-abutted-def` moves u12_fa28_1 a site right
 in a copy of the `run.sh abutted` run's 6_final.def (tests/faults/allcells_abutted_move_u12_fa28_1.py)
-and judges it with `--judge-def`. At bcab186 on 2026-12-18, pinned to two cores
+and judges it with `--judge-def` (run: the command below, `tests/faults/run.py`, bcab186, 2026-12-18). At bcab186 on 2026-12-18, pinned to two cores
 (`taskset -c 2,3 .venv/bin/python tests/faults/run.py allcells-lef allcells-npc
 allcells-abutted-def --nproc 2`, after `run.sh real` and `run.sh abutted`, both PASS, 53 s and 67 s
 wall): RESULT: PASS in 125 s wall; `allcells-npc` 69 s, `klayout drc 4 errors; npc.1:4 | by group:
@@ -502,7 +508,8 @@ passes, and a garbled list, a fault file without its header, an unknown run and 
 `from` run are refused.
 
 `tests/faults/table.py --results <log>` prints the list below from faults.toml and a run's log.
-The last run: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of 7e09112,
+
+Run: **ci15**, the last run the list below gives the results of: `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of 7e09112,
 2026-12-18 10:39-11:31 UTC (ci15, docs/bench/ci.md): PASS; every block fault below caught by its
 check (its run.py line quoted), `tests/faults/selftest.py` PASS (6 cases), and the integration stage
 (183 tests, grade_cases and the tests named below among them) passed, so every grader case failed
