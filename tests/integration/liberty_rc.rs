@@ -1,7 +1,8 @@
-//! The committed Liberty files against simulations of this module's own on Magic's R+C
-//! extraction (`<cell>.rc.spice` as Magic writes it, from views_support::prepared): the deck,
-//! the waveform and every measurement are written here and share nothing with the characterizer
-//! but the kit's models (`models::spice_models`) and the Liberty reader.
+//! The committed Liberty files against independent simulations on Magic's R+C extraction
+//! (`<cell>.rc.spice` as Magic writes it, from views_support::prepared): the deck and the
+//! waveform reading are liberty_check's, the measurements are written here, and none shares
+//! anything with the characterizer but the kit's models (`models::spice_models`) and the
+//! Liberty reader.
 //!
 //! - Every output at its max_capacitance, driven from each input at that input's max_transition,
 //!   stays within its max_transition: in each arc the side state whose table is the largest at
@@ -16,148 +17,16 @@
 //! Outputs without timing arcs (tg_1's pass output) promise no transition and are listed, not
 //! checked. A level shifter's VDDL is tied to VPWR and its library of VDDL = VPWR is read (its
 //! other VDDL are not simulated here; `charz_shifter_vddl` re-simulates lsup_1 at VDDL 1.0 V).
+use crate::liberty_check::{cell_group, input_pins, largest, library_files, parse_when, simulate, table, transition, vpwr_library, Cell, Edge, COMPLEMENTS};
 use crate::views_support::prepared;
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::liberty_reader::Group;
 use gatelabs::views::datasheet_corners;
 use std::collections::BTreeMap;
-use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// Pins driven as the complement of another (the cells' Verilog models say so); the test fails
-/// on an input without arcs that is not listed here.
-const COMPLEMENTS: [(&str, &str, &str); 3] = [("tgmaj_1", "HN", "H"), ("cplsum_1", "HN", "H"), ("tg_1", "EN_B", "EN")];
-
-/// One transient: `ramp` (pin, rising, slew ns) from 0.1 ns, `held` pins at their levels,
-/// complements driven as such, `loads` (pin, pF) on the outputs. Returns the waveform as rows
-/// of (t, v(ramp pin), v(output) for each of `watch`..., supply current).
-struct Edge<'a> {
-    netlist: &'a Path,
-    cell: &'a str,
-    pins: &'a [String],
-    corner: &'a Corner,
-    ramp: (&'a str, bool, f64),
-    held: &'a BTreeMap<String, bool>,
-    complements: &'a [(String, String)],
-    loads: &'a BTreeMap<String, f64>,
-    stop_ns: f64,
-    step_ps: f64,
-}
-
-struct Wave {
-    /// (t s, v(input), v(output)...) rows.
-    rows: Vec<Vec<f64>>,
-    /// Charge the supply delivered from the ramp's start to the end, C.
-    supply_charge: f64,
-}
-
-fn simulate(e: &Edge, watch: &[&str], dir: &Path) -> Wave {
-    std::fs::create_dir_all(dir).unwrap();
-    gatelabs::models::write_spiceinit(dir).unwrap();
-    let vdd = e.corner.supply_volts;
-    let level = |high: bool| if high { vdd } else { 0.0 };
-    // The 20-80 % slew of a linear ramp is 60 % of its length.
-    let ramp_s = e.ramp.2 / 0.6 * 1e-9;
-    let wave = |rising: bool| {
-        let (a, b) = (level(!rising), level(rising));
-        format!("pwl(0 {a} 1e-10 {a} {:e} {b})", 1e-10 + ramp_s)
-    };
-    let mut d = format!("* independent edge of {} at {}\n", e.cell, e.corner.name());
-    d.push_str(&gatelabs::models::spice_models(e.corner));
-    writeln!(d, ".include {}\n.temp {}\n.option reltol=1e-4", e.netlist.display(), e.corner.temperature_c).unwrap();
-    writeln!(d, "vsupply vpwr 0 {vdd}\nvground vgnd 0 0").unwrap();
-    writeln!(d, "vramp n_{} 0 {}", e.ramp.0, wave(e.ramp.1)).unwrap();
-    for (pin, high) in e.held {
-        writeln!(d, "vheld_{pin} n_{pin} 0 {}", level(*high)).unwrap();
-    }
-    for (pin, of) in e.complements {
-        let text = if of == e.ramp.0 {
-            wave(!e.ramp.1)
-        } else {
-            format!("{}", level(!e.held.get(of).copied().unwrap_or_else(|| panic!("{}: {pin} is the complement of {of}, which is neither ramped nor held", e.cell))))
-        };
-        writeln!(d, "vcomp_{pin} n_{pin} 0 {text}").unwrap();
-    }
-    for (pin, pf) in e.loads {
-        writeln!(d, "cload_{pin} n_{pin} 0 {pf}p").unwrap();
-    }
-    let nodes: Vec<String> = e
-        .pins
-        .iter()
-        .map(|p| match p.as_str() {
-            "VPWR" | "VPB" | "VDDL" => "vpwr".to_string(),
-            "VGND" | "VNB" => "vgnd".to_string(),
-            other => format!("n_{other}"),
-        })
-        .collect();
-    writeln!(d, "xcell {} {}", nodes.join(" "), e.cell).unwrap();
-    let vectors: Vec<String> = std::iter::once(format!("v(n_{})", e.ramp.0))
-        .chain(watch.iter().map(|o| format!("v(n_{o})")))
-        .chain(std::iter::once("i(vsupply)".to_string()))
-        .collect();
-    writeln!(
-        d,
-        ".control\nset wr_singlescale\ntran {}p {}n\nwrdata wave.txt {}\nquit\n.endc\n.end",
-        e.step_ps,
-        e.stop_ns,
-        vectors.join(" ")
-    )
-    .unwrap();
-    std::fs::write(dir.join("deck.sp"), d).unwrap();
-    let run = gatelabs::tool::run("ngspice", &["-b", "deck.sp"], dir).unwrap();
-    std::fs::write(dir.join("ngspice.log"), run.text()).unwrap();
-    let text = std::fs::read_to_string(dir.join("wave.txt")).unwrap_or_else(|_| panic!("ngspice wrote no waveform in {}:\n{}", dir.display(), run.text()));
-    let width = 2 + watch.len() + 1;
-    let rows: Vec<Vec<f64>> = text
-        .lines()
-        .map(|l| {
-            let v: Vec<f64> = l.split_whitespace().map(|x| x.parse().unwrap_or_else(|_| panic!("{}: not a number {x:?}", dir.display()))).collect();
-            assert_eq!(v.len(), width, "{}: a waveform line of {} numbers, not {width}: {l}", dir.display(), v.len());
-            v
-        })
-        .collect();
-    assert!(rows.len() > 10, "{}: {} waveform points", dir.display(), rows.len());
-    // The supply's current flows into its + terminal: the charge it delivers is -integral i.
-    let mut supply_charge = 0.0;
-    for pair in rows.windows(2) {
-        let (p, q) = (&pair[0], &pair[1]);
-        if p[0] >= 1e-10 {
-            supply_charge -= 0.5 * (p[width - 1] + q[width - 1]) * (q[0] - p[0]);
-        }
-    }
-    Wave { rows, supply_charge }
-}
-
-/// The time column `col` of `rows` crosses `level` the last time, going up or down.
-fn last_crossing(rows: &[Vec<f64>], col: usize, level: f64, rising: bool) -> Option<f64> {
-    let mut at = None;
-    for pair in rows.windows(2) {
-        let (p, q) = (&pair[0], &pair[1]);
-        let crossed = if rising { p[col] < level && q[col] >= level } else { p[col] > level && q[col] <= level };
-        if crossed {
-            at = Some(p[0] + (level - p[col]) * (q[0] - p[0]) / (q[col] - p[col]));
-        }
-    }
-    at
-}
-
-/// 20-80 % transition of column `col` at its last edge, seconds.
-fn transition(rows: &[Vec<f64>], col: usize, vdd: f64, rising: bool) -> Option<f64> {
-    let low = last_crossing(rows, col, 0.2 * vdd, rising)?;
-    let high = last_crossing(rows, col, 0.8 * vdd, rising)?;
-    Some((high - low).abs())
-}
-
-/// The item with the largest key, the first of equals; none from nothing.
-fn largest<T>(items: impl IntoIterator<Item = (f64, T)>) -> Option<(f64, T)> {
-    items.into_iter().fold(None, |best: Option<(f64, T)>, (k, v)| match best {
-        Some((b, _)) if b >= k => best,
-        _ => Some((k, v)),
-    })
 }
 
 /// The limit of a transition re-simulated at max_capacitance: past max_transition fails.
@@ -168,78 +37,6 @@ fn past_max_transition(ns: f64, max_transition: f64) -> bool {
 /// The limit of a table entry against its re-simulation: 10 % of the simulated value, either side.
 fn within_ten_percent(library: f64, simulated: f64) -> bool {
     (library - simulated).abs() <= 0.10 * simulated.abs()
-}
-
-/// `!A&CIN&H` as pin levels.
-fn parse_when(when: &str) -> BTreeMap<String, bool> {
-    when.split('&')
-        .map(|t| {
-            let t = t.trim();
-            match t.strip_prefix('!') {
-                Some(p) => (p.to_string(), false),
-                None => (t.to_string(), true),
-            }
-        })
-        .collect()
-}
-
-fn numbers(values: &[String]) -> Vec<f64> {
-    values.iter().flat_map(|v| v.split(',')).map(|v| v.trim().parse::<f64>().unwrap()).collect()
-}
-
-fn table(group: &Group) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
-    let attr = |name: &str| group.attributes.iter().find(|(n, _)| n == name).map(|(_, v)| v.clone()).unwrap_or_else(|| panic!("table without {name}"));
-    let rows = attr("values").iter().map(|r| numbers(std::slice::from_ref(r))).collect();
-    (numbers(&attr("index_1")), numbers(&attr("index_2")), rows)
-}
-
-struct Cell {
-    short: String,
-    name: String,
-    netlist: PathBuf,
-    pins: Vec<String>,
-    complements: Vec<(String, String)>,
-}
-
-/// Every committed library of `short`: (corner, VDDL suffix such as `_vddl1v20` or none, path).
-fn library_files(short: &str) -> Vec<(String, String, PathBuf)> {
-    let dir = root().join("cells").join(short);
-    let mut files: Vec<(String, String, PathBuf)> = std::fs::read_dir(&dir)
-        .unwrap_or_else(|e| panic!("{}: {e}", dir.display()))
-        .map(|e| e.unwrap().path())
-        .filter_map(|p| {
-            let name = p.file_name()?.to_str()?.to_string();
-            let rest = name.strip_prefix(&format!("{short}__"))?.strip_suffix(".lib")?.to_string();
-            let (corner, vddl) = match rest.find("_vddl") {
-                Some(i) => (rest[..i].to_string(), rest[i..].to_string()),
-                None => (rest, String::new()),
-            };
-            Some((corner, vddl, p))
-        })
-        .collect();
-    files.sort();
-    files
-}
-
-/// The library of `short` at `corner` with every supply at VPWR: the corner's own file, or for
-/// a level shifter the one of VDDL equal to VPWR (the test ties VDDL to VPWR).
-fn vpwr_library(short: &str, corner: &Corner) -> PathBuf {
-    let volts = corner.supply_volts;
-    let tag = format!("_vddl{}v{:02}", volts.trunc() as u32, ((volts.fract() * 100.0).round()) as u32);
-    let files = library_files(short);
-    let at: Vec<&(String, String, PathBuf)> = files.iter().filter(|f| f.0 == corner.name()).collect();
-    at.iter()
-        .find(|f| f.1.is_empty() || f.1 == tag)
-        .map(|f| f.2.clone())
-        .unwrap_or_else(|| panic!("{short}: no library at {} with every supply at VPWR ({tag}) among {at:?}", corner.name()))
-}
-
-fn cell_group<'a>(lib: &'a Group, name: &'a str) -> &'a Group {
-    lib.named("cell", name).next().unwrap_or_else(|| panic!("no cell {name}"))
-}
-
-fn input_pins(cell: &Group) -> Vec<String> {
-    cell.children("pin").filter(|p| p.attribute("direction") == Some("input")).map(|p| p.args[0].clone()).collect()
 }
 
 #[test]
@@ -344,7 +141,7 @@ fn at_max_capacitance(cell: &Cell, group: &Group, output: &Group, related: &str,
             cell: &cell.name,
             pins: &cell.pins,
             corner,
-            ramp: (related, up, slew),
+            ramp: (related, up, slew / 0.6),
             held: &held,
             complements: &cell.complements,
             loads: &loads,
@@ -403,8 +200,8 @@ fn xnx8_1_b_to_x_fall_power_is_the_resimulated_worst_state() {
                     cell: &prepared_cell.view.name,
                     pins: &pins,
                     corner: &corner,
-                    ramp: ("B", up, slew),
-                    held: &held,
+                    ramp: ("B", up, slew / 0.6),
+                            held: &held,
                     complements: &[],
                     loads: &loads_map,
                     stop_ns: 0.1 + slew / 0.6 + 4.0,

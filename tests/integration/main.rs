@@ -34,6 +34,7 @@ mod grade_cli;
 mod grade_labs;
 mod grade_quality;
 mod grade_support;
+mod liberty_check;
 mod liberty_rc;
 mod m3_lsup;
 mod model_probe;
