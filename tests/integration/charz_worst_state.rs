@@ -1,7 +1,7 @@
 //! Regression cases on Magic's R+C extraction, the netlist the Liberty files are
 //! characterized on (`<cell>.rc.spice` as Magic writes it, from views_support::prepared): each
-//! committed value against a simulation of this module's own, its deck and its measurement
-//! written here and sharing nothing with the characterizer but the kit's models
+//! committed value against a simulation of liberty_check's deck, the independent one, the
+//! measurement written here, sharing nothing with the characterizer but the kit's models
 //! (`models::spice_models`).
 //!
 //! - The capacitance of a complement input (tgmaj_1 HN, cplsum_1 HN, always driven as the
@@ -14,16 +14,15 @@
 //!
 //! - A delay measured at the output's last crossing of half the supply, not a glitch's first:
 //!   ha_1 A->COUT falling with B high at the smallest slew and the two smallest loads, at tt and
-//!   ss, where COUT dips through the threshold before it falls, from a waveform this module
-//!   reads itself.
+//!   ss, where COUT dips through the threshold before it falls, read from the waveform here.
 //!
 //! The limit is 10 %, the specification's for an arc re-simulated against its table (section
 //! 10.7), taken here for the other kinds of table entry; the worst state's capacitance is about
 //! twice the least's, so a least state cannot pass for the worst.
-use crate::views_support::prepared;
+use crate::liberty_check::{last_crossing, simulate, Cell, Edge};
 use gatelabs::charz::corner::Corner;
 use gatelabs::views::datasheet_corners;
-use std::fmt::Write;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 fn root() -> PathBuf {
@@ -50,51 +49,26 @@ fn middle_slew_ns(lib: &str) -> f64 {
 
 /// The charge (C) the source of `pin` delivers over one edge of it, with `complement_of` driven
 /// as its exact complement and every other input held at `held`, outputs loaded with `load_pf`,
-/// from one ngspice run in `dir`.
+/// from one run of liberty_check's deck in `dir`.
 #[allow(clippy::too_many_arguments)]
-fn edge_charge(netlist: &Path, cell: &str, pins: &[String], outputs: &[&str], pin: &str, complement_of: &str, held: &[(String, bool)], rising: bool, slew_ns: f64, load_pf: f64, corner: &Corner, dir: &Path) -> f64 {
-    std::fs::create_dir_all(dir).unwrap();
-    gatelabs::models::write_spiceinit(dir).unwrap();
-    let vdd = corner.supply_volts;
-    // The 20-80 % slew of a linear ramp is 60 % of its length.
-    let ramp = slew_ns / 0.6 * 1e-9;
-    let (from, to) = if rising { (0.0, vdd) } else { (vdd, 0.0) };
-    let mut d = String::new();
-    writeln!(d, "* independent pin capacitance of {pin} of {cell}").unwrap();
-    d.push_str(&gatelabs::models::spice_models(corner));
-    writeln!(d, ".include {}", netlist.display()).unwrap();
-    writeln!(d, ".temp {}", corner.temperature_c).unwrap();
-    writeln!(d, "vsupply vpwr 0 {vdd}\nvground vgnd 0 0").unwrap();
-    writeln!(d, "vdrive n_{pin} 0 pwl(0 {from} 1e-10 {from} {} {to})", 1e-10 + ramp).unwrap();
-    writeln!(d, "vcomplement n_{complement_of} 0 pwl(0 {to} 1e-10 {to} {} {from})", 1e-10 + ramp).unwrap();
-    for (name, high) in held {
-        writeln!(d, "vheld_{name} n_{name} 0 {}", if *high { vdd } else { 0.0 }).unwrap();
-    }
-    for output in outputs {
-        writeln!(d, "cload_{output} n_{output} 0 {load_pf}p").unwrap();
-    }
-    let nodes = cell_nodes(pins);
-    writeln!(d, "xcell {} {cell}", nodes.join(" ")).unwrap();
-    writeln!(d, ".control\ntran 1e-12 2e-9\nmeas tran charge integ i(vdrive) from=1e-10 to=2e-9\nquit\n.endc\n.end").unwrap();
-    std::fs::write(dir.join("deck.sp"), d).unwrap();
-    let run = gatelabs::tool::run("ngspice", &["-b", "deck.sp"], dir).unwrap();
-    let text = run.text();
-    std::fs::write(dir.join("ngspice.log"), &text).unwrap();
-    text.lines()
-        .find_map(|l| l.trim().strip_prefix("charge").and_then(|r| r.trim().strip_prefix('=')).and_then(|v| v.split_whitespace().next()?.parse::<f64>().ok()))
-        .unwrap_or_else(|| panic!("no charge measured in {}:\n{text}", dir.display()))
-}
-
-/// The deck's node of each of the cell's `pins`: the supplies and wells on the two rails, every
-/// other pin `n_<pin>`.
-fn cell_nodes(pins: &[String]) -> Vec<String> {
-    pins.iter()
-        .map(|p| match p.as_str() {
-            "VPWR" | "VPB" => "vpwr".to_string(),
-            "VGND" | "VNB" => "vgnd".to_string(),
-            other => format!("n_{other}"),
-        })
-        .collect()
+fn edge_charge(cell: &Cell, outputs: &[&str], pin: &str, held: &[(String, bool)], rising: bool, slew_ns: f64, load_pf: f64, corner: &Corner, dir: &Path) -> f64 {
+    let held: BTreeMap<String, bool> = held.iter().cloned().collect();
+    let loads: BTreeMap<String, f64> = outputs.iter().map(|o| (o.to_string(), load_pf)).collect();
+    let edge = Edge {
+        netlist: &cell.netlist,
+        cell: &cell.name,
+        pins: &cell.pins,
+        corner,
+        // The 20-80 % slew of a linear ramp is 60 % of its length.
+        ramp: (pin, rising, slew_ns / 0.6),
+        held: &held,
+        complements: &cell.complements,
+        loads: &loads,
+        stop_ns: 2.0,
+        step_ps: 1.0,
+    };
+    let wave = simulate(&edge, &[], dir);
+    wave.charge(&wave.drive, 1e-10, f64::INFINITY)
 }
 
 /// Every assignment of `names` to low and high.
@@ -108,10 +82,9 @@ fn a_complement_inputs_capacitance_is_its_worst_states() {
     let _ = std::fs::remove_dir_all(&out);
     let mut problems = Vec::new();
     for (short, outputs) in [("tgmaj_1", &["COUT"][..]), ("cplsum_1", &["S"][..])] {
-        let cell = prepared().cells.iter().find(|c| c.view.short == short).unwrap_or_else(|| panic!("{short} is not prepared"));
-        let text = std::fs::read_to_string(&cell.rc_spice).unwrap();
-        let pins = gatelabs::signoff::extract::subckt_pins(&text, &cell.view.name).unwrap();
-        let others: Vec<String> = pins.iter().filter(|p| !["H", "HN", "VPWR", "VGND", "VPB", "VNB"].contains(&p.as_str()) && !outputs.contains(&p.as_str())).cloned().collect();
+        let cell = Cell::prepared(short);
+        assert_eq!(cell.complements, [("HN".to_string(), "H".to_string())], "{short}: HN is driven as the complement of H");
+        let others: Vec<String> = cell.pins.iter().filter(|p| !["H", "HN", "VPWR", "VGND", "VPB", "VNB"].contains(&p.as_str()) && !outputs.contains(&p.as_str())).cloned().collect();
         for corner in datasheet_corners() {
             let lib_path = root().join("cells").join(short).join(format!("{short}__{}.lib", corner.name()));
             let lib = std::fs::read_to_string(&lib_path).unwrap();
@@ -122,7 +95,7 @@ fn a_complement_inputs_capacitance_is_its_worst_states() {
                     .map(|held| {
                         let label: Vec<String> = held.iter().map(|(n, v)| format!("{n}{}", *v as u8)).collect();
                         let dir = out.join(format!("{short}_{}_{kind}_{}", corner.name(), label.join("_")));
-                        let q = edge_charge(&cell.rc_spice, &cell.view.name, &pins, outputs, "HN", "H", held, rising, slew, 0.0005, &corner, &dir);
+                        let q = edge_charge(&cell, outputs, "HN", held, rising, slew, 0.0005, &corner, &dir);
                         (label.join(" "), q.abs() / corner.supply_volts * 1e12)
                     })
                     .collect();
@@ -160,31 +133,12 @@ fn library_table_row(lib: &str, pin: &str, related: &str, table: &str, row: usiz
     (index_1, index_2, numbers(rows[row]))
 }
 
-/// The times of a waveform file (`wrdata` of two vectors: t v1 t v2 per line) when the second
-/// vector crosses `level` for the last time going the way `falling` says, and when the first
-/// crosses it for the first time.
-fn crossings(wave: &str, level: f64, falling: bool) -> (f64, f64) {
-    let points: Vec<(f64, f64, f64)> = wave
-        .lines()
-        .filter_map(|l| {
-            let v: Vec<f64> = l.split_whitespace().filter_map(|x| x.parse().ok()).collect();
-            (v.len() == 4).then(|| (v[0], v[1], v[3]))
-        })
-        .collect();
-    let at = |a: (f64, f64), b: (f64, f64)| a.0 + (level - a.1) * (b.0 - a.0) / (b.1 - a.1);
-    let mut input = None;
-    let mut output = None;
-    for pair in points.windows(2) {
-        let (p, q) = (pair[0], pair[1]);
-        if input.is_none() && (p.1 - level) * (q.1 - level) <= 0.0 && p.1 != q.1 {
-            input = Some(at((p.0, p.1), (q.0, q.1)));
-        }
-        let crossed = if falling { p.2 > level && q.2 <= level } else { p.2 < level && q.2 >= level };
-        if crossed {
-            output = Some(at((p.0, p.2), (q.0, q.2)));
-        }
-    }
-    (input.expect("the input crosses the threshold"), output.expect("the output crosses the threshold"))
+/// The times (s) when the ramped input (column 1 of `rows`) crosses `level` and when the output
+/// (column 2) crosses it for the last time going the way `falling` says.
+fn crossings(rows: &[Vec<f64>], level: f64, falling: bool) -> (f64, f64) {
+    let input = last_crossing(rows, 1, level, !falling).expect("the input crosses the threshold");
+    let output = last_crossing(rows, 2, level, !falling).expect("the output crosses the threshold");
+    (input, output)
 }
 
 #[test]
@@ -193,9 +147,7 @@ fn a_delay_is_measured_at_the_outputs_last_crossing() {
     // falls for good later (at the smallest slew and the smallest loads).
     let out = root().join("build/test/charz_last_crossing");
     let _ = std::fs::remove_dir_all(&out);
-    let cell = prepared().cells.iter().find(|c| c.view.short == "ha_1").expect("ha_1 is prepared");
-    let text = std::fs::read_to_string(&cell.rc_spice).unwrap();
-    let pins = gatelabs::signoff::extract::subckt_pins(&text, &cell.view.name).unwrap();
+    let cell = Cell::prepared("ha_1");
     let mut problems = Vec::new();
     for corner in datasheet_corners() {
         let lib_path = root().join(format!("cells/ha_1/ha_1__{}.lib", corner.name()));
@@ -204,28 +156,23 @@ fn a_delay_is_measured_at_the_outputs_last_crossing() {
         for column in [0, 1] {
             let (slew, load, library) = (slews[0], loads[column], row[column]);
             let vdd = corner.supply_volts;
-            let dir = out.join(format!("{}_{column}", corner.name()));
-            std::fs::create_dir_all(&dir).unwrap();
-            gatelabs::models::write_spiceinit(&dir).unwrap();
-            let ramp = slew / 0.6 * 1e-9;
-            let nodes = cell_nodes(&pins);
-            let deck = format!(
-                "* independent delay of ha_1 A->COUT falling\n{}.include {}\n.temp {}\nvsupply vpwr 0 {vdd}\nvground vgnd 0 0\n\
-                 va n_A 0 pwl(0 {vdd} 1e-10 {vdd} {} 0)\nvb n_B 0 {vdd}\ncload_cout n_COUT 0 {load}p\ncload_sum n_SUM 0 {}p\nxcell {} {}\n\
-                 .control\ntran 1e-13 3e-9\nwrdata wave.txt v(n_A) v(n_COUT)\nquit\n.endc\n.end\n",
-                gatelabs::models::spice_models(&corner),
-                cell.rc_spice.display(),
-                corner.temperature_c,
-                1e-10 + ramp,
-                loads[0],
-                nodes.join(" "),
-                cell.view.name
-            );
-            std::fs::write(dir.join("deck.sp"), deck).unwrap();
-            let run = gatelabs::tool::run("ngspice", &["-b", "deck.sp"], &dir).unwrap();
-            std::fs::write(dir.join("ngspice.log"), run.text()).unwrap();
-            let wave = std::fs::read_to_string(dir.join("wave.txt")).unwrap_or_else(|_| panic!("ngspice wrote no waveform:\n{}", run.text()));
-            let (input, output) = crossings(&wave, vdd / 2.0, true);
+            let held = BTreeMap::from([("B".to_string(), true)]);
+            let output_loads = BTreeMap::from([("COUT".to_string(), load), ("SUM".to_string(), loads[0])]);
+            let edge = Edge {
+                netlist: &cell.netlist,
+                cell: &cell.name,
+                pins: &cell.pins,
+                corner: &corner,
+                // The 20-80 % slew of a linear ramp is 60 % of its length.
+                ramp: ("A", false, slew / 0.6),
+                held: &held,
+                complements: &cell.complements,
+                loads: &output_loads,
+                stop_ns: 3.0,
+                step_ps: 0.1,
+            };
+            let wave = simulate(&edge, &["COUT"], &out.join(format!("{}_{column}", corner.name())));
+            let (input, output) = crossings(&wave.rows, vdd / 2.0, true);
             let simulated = (output - input) * 1e9;
             println!("ha_1 {} A->COUT cell_fall [0][{column}] at slew {slew} ns, load {load} pF: library {library} ns, simulated {simulated:.5} ns", corner.name());
             if (library - simulated).abs() > 0.10 * simulated {
@@ -242,10 +189,11 @@ fn a_delay_is_measured_at_the_outputs_last_crossing() {
 #[test]
 fn the_last_crossing_is_the_last_one_either_way() {
     // A glitch through the threshold, then the edge; the input crosses once.
-    let wave = "0 1.8 0 1.8\n1 0.0 1 0.5\n2 0.0 2 1.2\n3 0.0 3 0.2\n";
-    let (input, output) = crossings(wave, 0.9, true);
+    let rows = |points: &[(f64, f64, f64)]| -> Vec<Vec<f64>> { points.iter().map(|&(t, i, o)| vec![t, i, o]).collect() };
+    let falling = rows(&[(0.0, 1.8, 1.8), (1.0, 0.0, 0.5), (2.0, 0.0, 1.2), (3.0, 0.0, 0.2)]);
+    let (input, output) = crossings(&falling, 0.9, true);
     assert!((input - 0.5).abs() < 1e-12 && (output - 2.3).abs() < 1e-12, "{input} {output}");
-    let rising = "0 0 0 0.2\n1 1.8 1 1.0\n2 1.8 2 0.5\n3 1.8 3 1.7\n";
-    let (_, output) = crossings(rising, 0.9, false);
+    let rising = rows(&[(0.0, 0.0, 0.2), (1.0, 1.8, 1.0), (2.0, 1.8, 0.5), (3.0, 1.8, 1.7)]);
+    let (_, output) = crossings(&rising, 0.9, false);
     assert!((output - (2.0 + 1.0 / 3.0)).abs() < 1e-12, "{output}");
 }
