@@ -19,7 +19,7 @@
 //! The limit is 10 %, the specification's for an arc re-simulated against its table (section
 //! 10.7), taken here for the other kinds of table entry; the worst state's capacitance is about
 //! twice the least's, so a least state cannot pass for the worst.
-use crate::liberty_check::{last_crossing, simulate, Cell, Edge};
+use crate::liberty_check::{last_crossing, simulate, Cell};
 use gatelabs::charz::corner::Corner;
 use gatelabs::views::datasheet_corners;
 use std::collections::BTreeMap;
@@ -54,19 +54,8 @@ fn middle_slew_ns(lib: &str) -> f64 {
 fn edge_charge(cell: &Cell, outputs: &[&str], pin: &str, held: &[(String, bool)], rising: bool, slew_ns: f64, load_pf: f64, corner: &Corner, dir: &Path) -> f64 {
     let held: BTreeMap<String, bool> = held.iter().cloned().collect();
     let loads: BTreeMap<String, f64> = outputs.iter().map(|o| (o.to_string(), load_pf)).collect();
-    let edge = Edge {
-        netlist: &cell.netlist,
-        cell: &cell.name,
-        pins: &cell.pins,
-        corner,
-        // The 20-80 % slew of a linear ramp is 60 % of its length.
-        ramp: (pin, rising, slew_ns / 0.6),
-        held: &held,
-        complements: &cell.complements,
-        loads: &loads,
-        stop_ns: 2.0,
-        step_ps: 1.0,
-    };
+    // The 20-80 % slew of a linear ramp is 60 % of its length.
+    let edge = cell.edge(corner, (pin, rising, slew_ns / 0.6), &held, &loads, (2.0, 1.0));
     let wave = simulate(&edge, &[], dir);
     wave.charge(&wave.drive, 1e-10, f64::INFINITY)
 }
@@ -158,19 +147,8 @@ fn a_delay_is_measured_at_the_outputs_last_crossing() {
             let vdd = corner.supply_volts;
             let held = BTreeMap::from([("B".to_string(), true)]);
             let output_loads = BTreeMap::from([("COUT".to_string(), load), ("SUM".to_string(), loads[0])]);
-            let edge = Edge {
-                netlist: &cell.netlist,
-                cell: &cell.name,
-                pins: &cell.pins,
-                corner: &corner,
-                // The 20-80 % slew of a linear ramp is 60 % of its length.
-                ramp: ("A", false, slew / 0.6),
-                held: &held,
-                complements: &cell.complements,
-                loads: &output_loads,
-                stop_ns: 3.0,
-                step_ps: 0.1,
-            };
+            // The 20-80 % slew of a linear ramp is 60 % of its length.
+            let edge = cell.edge(&corner, ("A", false, slew / 0.6), &held, &output_loads, (3.0, 0.1));
             let wave = simulate(&edge, &["COUT"], &out.join(format!("{}_{column}", corner.name())));
             let (input, output) = crossings(&wave.rows, vdd / 2.0, true);
             let simulated = (output - input) * 1e9;

@@ -260,21 +260,14 @@ impl Cell {
         Cell { short: short.to_string(), name: p.view.name.clone(), netlist: p.rc_spice.clone(), pins, complements }
     }
 
-    /// One edge of this cell (see [`Edge`]), `time` (stop ns, step ps), simulated once.
+    /// One edge of this cell (see [`Edge`]), `time` (stop ns, step ps).
+    pub fn edge<'a>(&'a self, corner: &'a Corner, ramp: (&'a str, bool, f64), held: &'a BTreeMap<String, bool>, loads: &'a BTreeMap<String, f64>, time: (f64, f64)) -> Edge<'a> {
+        Edge { netlist: &self.netlist, cell: &self.name, pins: &self.pins, corner, ramp, held, complements: &self.complements, loads, stop_ns: time.0, step_ps: time.1 }
+    }
+
+    /// [`Cell::edge`] simulated once per test binary.
     fn edge_once(&self, corner: &Corner, ramp: (&str, bool, f64), held: &BTreeMap<String, bool>, loads: &BTreeMap<String, f64>, time: (f64, f64), watch: &[&str]) -> Arc<Wave> {
-        let edge = Edge {
-            netlist: &self.netlist,
-            cell: &self.name,
-            pins: &self.pins,
-            corner,
-            ramp,
-            held,
-            complements: &self.complements,
-            loads,
-            stop_ns: time.0,
-            step_ps: time.1,
-        };
-        simulate_once(&edge, watch)
+        simulate_once(&self.edge(corner, ramp, held, loads, time), watch)
     }
 }
 

@@ -17,7 +17,7 @@
 //! Outputs without timing arcs (tg_1's pass output) promise no transition and are listed, not
 //! checked. A level shifter's VDDL is tied to VPWR and its library of VDDL = VPWR is read (its
 //! other VDDL are not simulated here; `charz_shifter_vddl` re-simulates lsup_1 at VDDL 1.0 V).
-use crate::liberty_check::{cell_group, input_pins, largest, library_files, parse_when, simulate, table, transition, vpwr_library, Cell, Edge, COMPLEMENTS};
+use crate::liberty_check::{cell_group, input_pins, largest, library_files, parse_when, simulate, table, transition, vpwr_library, Cell};
 use crate::views_support::prepared;
 use gatelabs::charz::corner::Corner;
 use gatelabs::charz::liberty_reader::Group;
@@ -48,14 +48,11 @@ fn every_output_at_its_max_capacitance_stays_within_max_transition() {
     let mut unchecked = Vec::new();
     for prepared_cell in &prepared().cells {
         let short = prepared_cell.view.short.clone();
-        let text = std::fs::read_to_string(&prepared_cell.rc_spice).unwrap();
-        let pins = gatelabs::signoff::extract::subckt_pins(&text, &prepared_cell.view.name).unwrap();
+        let cell = Cell::prepared(&short);
         for corner in datasheet_corners() {
             let lib_path = vpwr_library(&short, &corner);
             let lib = Group::parse(&std::fs::read_to_string(&lib_path).unwrap_or_else(|e| panic!("{}: {e}", lib_path.display()))).unwrap();
-            let group = cell_group(&lib, &prepared_cell.view.name);
-            let complements: Vec<(String, String)> = COMPLEMENTS.iter().filter(|c| c.0 == short).map(|c| (c.1.to_string(), c.2.to_string())).collect();
-            let cell = Cell { short: short.clone(), name: prepared_cell.view.name.clone(), netlist: prepared_cell.rc_spice.clone(), pins: pins.clone(), complements };
+            let group = cell_group(&lib, &cell.name);
             for output in group.children("pin").filter(|p| p.attribute("direction") == Some("output")) {
                 let name = output.args[0].clone();
                 let max_cap: f64 = output.attribute("max_capacitance").unwrap_or_else(|| panic!("{}: {name} has no max_capacitance", lib_path.display())).parse().unwrap();
@@ -136,18 +133,7 @@ fn at_max_capacitance(cell: &Cell, group: &Group, output: &Group, related: &str,
     let mut edges: Vec<(f64, ())> = Vec::new();
     for up in input_rising {
         let stop_ns = 0.1 + slew / 0.6 + 8.0;
-        let edge = Edge {
-            netlist: &cell.netlist,
-            cell: &cell.name,
-            pins: &cell.pins,
-            corner,
-            ramp: (related, up, slew / 0.6),
-            held: &held,
-            complements: &cell.complements,
-            loads: &loads,
-            stop_ns,
-            step_ps: 10.0,
-        };
+        let edge = cell.edge(corner, (related, up, slew / 0.6), &held, &loads, (stop_ns, 10.0));
         let wave = simulate(&edge, &[name.as_str()], &dir.join(if up { "input_rise" } else { "input_fall" }));
         let end = wave.rows.last().unwrap()[2];
         let settled = if rising { end > 0.9 * vdd } else { end < 0.1 * vdd };
@@ -165,14 +151,12 @@ fn at_max_capacitance(cell: &Cell, group: &Group, output: &Group, related: &str,
 fn xnx8_1_b_to_x_fall_power_is_the_resimulated_worst_state() {
     let out = root().join("build/test/liberty_rc_energy");
     let _ = std::fs::remove_dir_all(&out);
-    let prepared_cell = prepared().cells.iter().find(|c| c.view.short == "xnx8_1").expect("xnx8_1 is prepared");
-    let text = std::fs::read_to_string(&prepared_cell.rc_spice).unwrap();
-    let pins = gatelabs::signoff::extract::subckt_pins(&text, &prepared_cell.view.name).unwrap();
+    let cell = Cell::prepared("xnx8_1");
     let mut problems = Vec::new();
     for corner in datasheet_corners() {
         let lib_path = root().join(format!("cells/xnx8_1/xnx8_1__{}.lib", corner.name()));
         let lib = Group::parse(&std::fs::read_to_string(&lib_path).unwrap()).unwrap();
-        let group = cell_group(&lib, &prepared_cell.view.name);
+        let group = cell_group(&lib, &cell.name);
         let x = group.named("pin", "X").next().expect("pin X");
         let power = x
             .children("internal_power")
@@ -195,18 +179,7 @@ fn xnx8_1_b_to_x_fall_power_is_the_resimulated_worst_state() {
             let mut held = parse_when(when);
             held.remove("B");
             for up in [true, false] {
-                let edge = Edge {
-                    netlist: &prepared_cell.rc_spice,
-                    cell: &prepared_cell.view.name,
-                    pins: &pins,
-                    corner: &corner,
-                    ramp: ("B", up, slew / 0.6),
-                            held: &held,
-                    complements: &[],
-                    loads: &loads_map,
-                    stop_ns: 0.1 + slew / 0.6 + 4.0,
-                    step_ps: 2.0,
-                };
+                let edge = cell.edge(&corner, ("B", up, slew / 0.6), &held, &loads_map, (0.1 + slew / 0.6 + 4.0, 2.0));
                 let wave = simulate(&edge, &["X"], &out.join(format!("{}_{}_{}", corner.name(), when.replace(['&', '!'], "_"), if up { "rise" } else { "fall" })));
                 let (start, end) = (wave.rows[0][2], wave.rows.last().unwrap()[2]);
                 if start > 0.5 * vdd && end < 0.5 * vdd {
