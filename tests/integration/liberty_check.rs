@@ -3,8 +3,8 @@
 //! written here, on Magic's R+C extraction (`<cell>.rc.spice`, from views_support::prepared,
 //! the netlist the characterizer reads). Nothing is shared with src/charz or src/adderbench but
 //! the kit's models (`models::spice_models`), the Liberty reader and the corner names; this deck
-//! is also the one liberty_rc simulates with. A level shifter's VDDL is tied to VPWR and its
-//! library of VDDL = VPWR is read (its other VDDL are not simulated here).
+//! is also the one liberty_rc and charz_worst_state simulate with. A level shifter's VDDL is
+//! tied to VPWR and its library of VDDL = VPWR is read (its other VDDL are not simulated here).
 //!
 //! What is checked, in the default timing group of every arc (related pin -> output):
 //! - cell_rise, cell_fall, rise_transition and fall_transition at the tables' middle point
@@ -18,7 +18,8 @@
 //!   thresholds (times the derate).
 //! - timing_sense: at the middle point every state of the arc is simulated both ways; an arc
 //!   whose output follows the input's edge in every state is positive_unate, against it in
-//!   every state negative_unate, both non_unate. Each state arc's sense is checked the same way.
+//!   every state negative_unate, and one that does each in some state non_unate. Each state
+//!   arc's sense is checked the same way.
 //! - rise_capacitance and fall_capacitance of every input: the charge its source delivers over
 //!   the edge divided by the swing, at the middle slew of the corner's grid and every output at
 //!   the smallest load, in every state the library names for arcs from that input (the `when`
@@ -30,9 +31,9 @@
 //!   table (section 10.7) is 10 %, the ceiling; the data allow far less: both decks run one
 //!   netlist, one set of models and the same conditions and differ in their time steps and
 //!   waveform reading, and the worst of the 752 delay and transition entries was 0.25 % off
-//!   (`cargo test --release --test integration liberty_check::` at 4c3c89b with this module,
-//!   2026-12-18). 2 % is eight times that, and far inside the smallest rise/fall difference a
-//!   swapped copy must show (ha_1 A->COUT at tt, 32 %).
+//!   (`cargo test --release --test integration liberty_check::` at 774772f, 2026-12-18). 2 % is
+//!   eight times that, and far inside the smallest rise/fall difference a swapped copy must
+//!   show (ha_1 A->COUT at tt, 32 %).
 //! - pin capacitance: 2 %: one charge measured by two decks on one netlist; the worst of the 148
 //!   entries was 0.11 % off in the same run.
 //! - timing_sense: equal.
@@ -157,6 +158,8 @@ fn run_deck(d: &str, watched: usize, dir: &Path) -> Wave {
     std::fs::create_dir_all(dir).unwrap();
     gatelabs::models::write_spiceinit(dir).unwrap();
     std::fs::write(dir.join("deck.sp"), d).unwrap();
+    // A waveform left by an earlier run must not pass for this one's.
+    let _ = std::fs::remove_file(dir.join("wave.txt"));
     let run = gatelabs::tool::run("ngspice", &["-b", "deck.sp"], dir).unwrap();
     std::fs::write(dir.join("ngspice.log"), run.text()).unwrap();
     let text = std::fs::read_to_string(dir.join("wave.txt")).unwrap_or_else(|_| panic!("ngspice wrote no waveform in {}:\n{}", dir.display(), run.text()));
@@ -667,6 +670,7 @@ fn pin_capacitances(cell: &Cell, group: &Group, corner: &Corner, grid: &(Vec<f64
 fn committed() -> &'static Vec<(String, String, Result<Vec<Row>, String>)> {
     static DONE: OnceLock<Vec<(String, String, Result<Vec<Row>, String>)>> = OnceLock::new();
     DONE.get_or_init(|| {
+        let _ = std::fs::remove_dir_all(root().join("build/liberty_check"));
         let shorts: Vec<String> = prepared().cells.iter().map(|c| c.view.short.clone()).collect();
         let mut jobs = Vec::new();
         for corner in datasheet_corners() {
