@@ -303,6 +303,43 @@ table at every index slew up to the related input's max_transition (and at that 
 every index load up to max_capacitance (and at it): none exceeds the output's
 max_transition. A copy with max_capacitance raised to the largest load fails that check.
 
+## The independent checker
+
+Run: `taskset -c 2,3 cargo test --release --test integration -- liberty_check:: liberty_rc:: docs_ charz_worst_state:: --nocapture`
+on the files of 4cc46e9 (the committed libraries of 4c3c89b), 2026-12-18, ending 15:14 UTC: 59 passed.
+
+`tests/integration/liberty_check.rs` holds every cell's committed library at tt_027C_1v80 and
+ss_125C_1v60 to simulations whose deck, waveform reading and measurements it writes itself, on the
+same R+C netlist (the level shifters at VDDL = VPWR): cell_rise, cell_fall, rise_transition and
+fall_transition of every default arc at the tables' middle point and at one corner (smallest
+slew, largest load), each from the state the default was taken from there and from the DC
+operating point; timing_sense of every arc and state (296 in all); rise and fall capacitance of
+every input in its worst state. Thresholds and slew_derate_from_library are read from the
+library header. Tolerances: 2 % for delays, transitions and pin capacitances (the
+specification's 10 % for a re-simulated arc, section 10.7, is the ceiling; the module's top
+comment gives the reason), timing_sense equal. The full table goes to
+build/liberty_check/table.csv (1196 rows). Worst ratio, library against simulation, per entry type
+(all within tolerance):
+
+| entry | worst ratio | where |
+|---|---|---|
+| cell_rise | 0.9994 | tgmaj_1 tt CIN->COUT, middle |
+| cell_fall | 0.9981 | xnx2_1 ss B->X, corner |
+| rise_transition | 1.0022 | fa28_2 ss CIN->COUT, middle |
+| fall_transition | 0.9976 | xnx2_1 tt A->XN, corner |
+| rise_capacitance | 0.9992 | tg_1 tt EN |
+| fall_capacitance | 1.0011 | tg_1 tt EN |
+
+Damaged copies of mux2i_1's and xnx2_1's tt libraries, one kind at a time, each fail it naming
+cell, pin and entry: cell_rise scaled by 2 and by 0.5, cell_rise and cell_fall swapped,
+rise_transition and fall_transition swapped, timing_sense flipped, a pin capacitance halved.
+liberty_rc and charz_worst_state simulate with the same deck. It does not cover internal and
+leakage power, the shifters at VDDL 1.0 V, the output transition at
+max_capacitance (liberty_rc checks it), the default against the worst of its states, and the M2
+figures. At ss, xnx2_1's XN falls at the corner point in 3.57 ns from the DC operating point
+(the library's 3.5656 ns) but in 3.18 ns when B rose 20 ns before: a slowly settling inner node
+the table, taken from DC, does not describe (the slower, DC, figure is the one written).
+
 ## Read back with liberty-db
 
 Tests read every Liberty they write, and every committed one, with the `liberty-db` crate

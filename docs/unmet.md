@@ -57,3 +57,4 @@ specification leaves it open, given there with its reason (`tests/integration/do
 | fa16_1 of 16 transistors (specification, section 5.1) | 18 devices (cells/fa16_1/fa16_1.cdl): the 16-transistor adder drawn in 15, plus an nfet stack A.B on H (two) and a second finger of the H inverter's pfet | docs/m2_cells.md, cells/fa16_1/fa16_1.cdl | at ss -40 C 1.60 V the 15-device drawing did not switch inside the characterizer's window: HN rose through the pass nfets only to VDD - Vtn (the stack pulls H low at A = B = 1), and SUM rose through two hvt pfets in series (the finger) (docs/m2_cells.md, "fa16_1 at ss -40 C") |
 | xnx8_1 of 8 transistors (specification, section 5.1) | 9 devices (cells/xnx8_1/xnx8_1.cdl): two pass nfets, a pfet stack A.B, a feedback pfet, an inverter and an nfet stack A.B on X | docs/m2_cells.md, cells/xnx8_1/xnx8_1.cdl | the eight-transistor module (pass pfets plus an nfet stack for X) leaves X at about the magnitude of Vtp when A = B = 0, and without the stack on X the output did not switch inside the characterizer's window at ss -40 C (docs/m2_cells.md, "Slow cold corner") |
 | the M1 bench reruns (docs/spec.toml `m1_beside_kit`) | `cargo run --release --example m1_bench` at daaf210 (2026-12-18 13:45-13:46 UTC) stopped after 7 of its 8 characterization jobs: the schematic (CDL) of tgmaj_1, arc CIN->COUT, ngspice "timestep too small" at the source driving HN; docs/m1.md's table is the bench's at 15349f5 (run not recorded), with cplsum_1 as it was then | docs/m1.md, examples/m1_bench.rs | not studied: the committed Liberty of tgmaj_1 (the R+C extraction) characterizes; the schematic, with HN driven as an ideal complement of H, does not converge on that arc |
+| Liberty state arcs only where a side input sets a state (specification, section 7.5) | every library of lsdn_1, lsup_1 and lsup_2 (126 files, each VDDL and corner) carries, beside its default arc, a state arc with `when : "";` and `sdf_cond : "";` (found by `liberty_check`, the files of 4c3c89b, 2026-12-18) | cells/lsup_1/, cells/lsup_2/, cells/lsdn_1/ | the characterizer writes a state arc for a one-input arc with no side input; an empty condition is not a state, and OpenSTA and liberty-db read it without complaint, so no test saw it; not fixed yet (the three shifters' files at every corner and VDDL would be regenerated) |

@@ -111,6 +111,12 @@ helpers' builds, benches and a `make adders` run on four other cores: PASS in 26
 170, build 321, unit 2 (208 tests), integration 1639 (202 tests), cells 6, block flows 347, planted
 faults in the outputs 144, gate 1), 4674 s of user CPU (187 %), `git status` clean after it.
 
+Run: **ci19**, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of 4c3c89b
+(docs_words, docs_runs, the documents' run lines), 2026-12-18 14:24-15:06 UTC, a helper's tests on
+two other cores: PASS in 2503 s (build 283, unit 2 (208 tests), integration 1458 (209 tests), cells
+7, block flows 437, planted faults in the outputs 155, gate 2), 4577 s of user CPU (193 %), `git
+status` clean after it; docs_words 0.26 s and docs_runs 0.02 s of test time.
+
 Run: **ci4**, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone of main at
 b49a5fd, 2026-12-17 13:05-14:06 UTC (as this document's first version, db59712, recorded it),
 with the machine's other six cores busy: 3636 s. An earlier run, kept for the trend.
@@ -229,6 +235,7 @@ characterization: 1788 transients at each corner for fa28_1 (6 arcs, 18 sensitiz
 | reports read whole (docs/signoff.md): Magic's, the kit deck's and netgen's reports damaged by a shim of the tool ahead of PATH, through `gatelabs signoff` and `gatelabs grade` | `reports_magic` (2 tests: 3 sign-offs, 2 gradings), `reports_klayout` (6: 3 sign-offs, 3 gradings), `reports_netgen` (5: 3 sign-offs, 2 gradings); the readers' unit tests; 5 more `blocks_common` tests on committed reports | `reports_magic` 8.8 s and 9.1 s (two runs), `reports_klayout` 27.8 s, `reports_netgen` 33.6 s wall (54.7 CPU s); unit tests and `blocks_common` about 1 s together | (run: at a929db9, 2edcbe6 and 6dc8fd6, on 2026-12-17 and 2026-12-18, each module alone, `cargo test --release --test integration <module>:: -- --test-threads 2` pinned to two cores of its own, `taskset -c 4,5`, `2,3`, `6,7`, while other builds and tests ran on the other cores; which module ran at which of those commits and dates is not on record) |
 | level shifters per VDDL (docs/liberty.md): each shifter regenerated at tt_027C_1v80 and ss_125C_1v60 at every VDDL there (9 jobs a shifter instead of 2: 28 more), one arc per shifter and VDDL re-simulated at tt, every committed .lib file (276, was 144) and every merged library (51, was 9) read by sta, openroad and liberty-db, a garbled copy read, a netlist timed at five VDDL, OpenSTA's power at five VDDL; `charz_shifter_vddl` (2 tests) | `views_libs::` 488.7 s wall, 933 CPU s (14 tests) against 435.5 s, 836 CPU s (10 tests) before: 53 s and 97 CPU s more; `charz_shifter_vddl::` 11.1 s | (run: `/usr/bin/time -v taskset -c 4,5 cargo test --release --test integration views_libs::` on f0039af, 2026-12-18 04:04 UTC, load 9-10 on 8 cores, and on the tree of 136f0f8 with its libraries, 04:22 UTC, load 6-7) |
 | the adder bench's input energy (docs/m2.md): every bench deck carries a reference copy of its driver chains; `adders` holds tgmaj_1 at tt 1.8 V 27 C and the new columns to the committed sweep; `adders_energy` re-measures tgmaj_1 and fa16_1 on a deck of its own | one more bench run (tgmaj_1, 9 s), two independent decks (tgmaj_1 8 s, fa16_1 14 s), and the two more inverters per input in each of the module's nine bench runs (fa_1's deck 23.2 -> 26.4 s, fa16_1's 13.0 -> 13.5 s, each alone on one core, two runs each) | about 45 CPU s by its parts, some 23 s of the stage's wall time on two cores. The modules whole: `adders` before, 92.7-98.7 s wall and 141-152 CPU s (four runs); `adders` and `adders_energy` after, 92.9-118.4 s wall and 178-220 CPU s (three runs); 6-8 of the machine's 8 cores were busy with other work, so these spread wide | (run: `/usr/bin/time taskset -c 2,3 cargo test -q --release --test integration adders -- --test-threads=2` with the bench at 04e9b3b and the tests as 9ea1816 commits them, against `adders::` at f0039af, 2026-12-18 04:40-05:15 UTC) |
+| the independent Liberty checker (docs/liberty.md, "The independent checker"): every cell at tt and ss, delays and transitions at two table points, every timing sense, every input's capacitance, six damaged copies | 1070 ngspice runs on the R+C netlists | 191 s wall, 348 s user CPU (197 %) for `liberty_check::` (11 tests); 157-178 s in two earlier runs of the same module, the machine's load moving it | (run: `/usr/bin/time -v taskset -c 2,3 cargo test --release --test integration liberty_check::`, 4cc46e9, 2026-12-18) |
 
 ## Targets (docs/spec.toml `ci_minutes`, `ci_per_row_cell`, `ci_per_full_adder`), measured in ci6 at 59a51df
 
