@@ -223,6 +223,12 @@ pub fn largest<T>(items: impl IntoIterator<Item = (f64, T)>) -> Option<(f64, T)>
     })
 }
 
+/// The ratio farthest from 1 on either side (by |ln ratio|: 0.5 and 2 are as far), with its
+/// item; the first of equals; none from nothing.
+pub fn farthest<T>(ratios: impl IntoIterator<Item = (f64, T)>) -> Option<(f64, T)> {
+    largest(ratios.into_iter().map(|(r, v)| (r.ln().abs(), (r, v)))).map(|(_, kept)| kept)
+}
+
 /// `!A&CIN&H` as pin levels; an empty condition holds nothing.
 pub fn parse_when(when: &str) -> BTreeMap<String, bool> {
     when.split('&')
@@ -632,19 +638,18 @@ fn pin_capacitances(cell: &Cell, group: &Group, corner: &Corner, grid: &(Vec<f64
             let others: Vec<String> = inputs.iter().filter(|p| *p != pin && Some(*p) != partner && !cell.complements.iter().any(|(c, _)| c == *p)).cloned().collect();
             states = every_state(&others);
         }
-        let mut worst = [(0.0f64, String::new()), (0.0f64, String::new())];
+        // Per input edge (fall, rise): each state's capacitance; the worst is the largest.
+        let mut by_state: [Vec<(f64, String)>; 2] = [Vec::new(), Vec::new()];
         for when in &states {
             let mut held = parse_when(when);
             held.remove(pin);
             for rising in [false, true] {
                 let wave = cell.edge_once(corner, (pin, rising, ramp), &held, &loads, (0.1 + 2.0 * ramp + 2.0, 5.0), &watch);
                 let pf = wave.charge(&wave.drive, 0.0, f64::INFINITY).abs() / vdd * 1e12;
-                let k = edge_index(rising);
-                if pf > worst[k].0 {
-                    worst[k] = (pf, when.clone());
-                }
+                by_state[edge_index(rising)].push((pf, when.clone()));
             }
         }
+        let worst = by_state.map(|edge| largest(edge).unwrap_or((0.0, String::new())));
         let input = group.named("pin", pin).next().unwrap();
         for (k, name) in [(1, "rise_capacitance"), (0, "fall_capacitance")] {
             let library: f64 = input.attribute(name).ok_or(format!("{pin}: no {name}"))?.parse().map_err(|e| format!("{pin} {name}: {e}"))?;
@@ -726,10 +731,8 @@ fn every_cell_agrees_with_its_library() {
                     }
                     if let Some(ratio) = r.ratio {
                         let kind = r.entry.split_whitespace().next().unwrap().to_string();
-                        let far = ratio.ln().abs();
-                        if worst.get(&kind).is_none_or(|w| far > w.0.ln().abs()) {
-                            worst.insert(kind, (ratio, r.problem()));
-                        }
+                        let previous = worst.remove(&kind);
+                        worst.insert(kind, farthest(previous.into_iter().chain([(ratio, r.problem())])).unwrap());
                     }
                 }
             }
@@ -977,4 +980,23 @@ fn the_damage_is_done_to_the_default_group_only() {
     assert_eq!(flipped.matches("negative_unate").count(), 1, "{flipped}");
     let halved = damaged(text, Damage::HalvePinCapacitance);
     assert!(halved.contains("rise_capacitance : 0.002;"), "{halved}");
+}
+
+#[test]
+fn the_largest_and_the_farthest_of_unequal_values_are_picked_either_way() {
+    // The worst state (largest pin capacitance, largest table) and the worst ratio reported.
+    let a = vec![(-0.002, "s0"), (0.004, "s1"), (0.001, "s2")];
+    let b: Vec<(f64, &str)> = a.iter().rev().cloned().collect();
+    assert_eq!(largest(a), Some((0.004, "s1")));
+    assert_eq!(largest(b), Some((0.004, "s1")));
+    assert_eq!(largest(vec![(1.2, ()), (1.6, ())]), Some((1.6, ())));
+    assert_eq!(largest(vec![(1.6, ()), (1.2, ())]), Some((1.6, ())));
+    assert_eq!(largest(Vec::<(f64, ())>::new()), None);
+    // 0.9 is farther from 1 than 1.05, and 1.2 farther than 0.95: neither the largest nor the
+    // least ratio wins both, in either order.
+    assert_eq!(farthest(vec![(0.9, "low"), (1.05, "high")]), Some((0.9, "low")));
+    assert_eq!(farthest(vec![(1.05, "high"), (0.9, "low")]), Some((0.9, "low")));
+    assert_eq!(farthest(vec![(1.2, "high"), (0.95, "low")]), Some((1.2, "high")));
+    assert_eq!(farthest(vec![(0.95, "low"), (1.2, "high")]), Some((1.2, "high")));
+    assert_eq!(farthest(Vec::<(f64, ())>::new()), None);
 }

@@ -199,18 +199,6 @@ fn xnx8_1_b_to_x_fall_power_is_the_resimulated_worst_state() {
 }
 
 #[test]
-fn the_largest_of_unequal_values_is_picked_either_way() {
-    // The state picked for max_capacitance, the worse of two input edges and the worst energy.
-    let a = vec![(-0.002, "s0"), (0.004, "s1"), (0.001, "s2")];
-    let b: Vec<(f64, &str)> = a.iter().rev().cloned().collect();
-    assert_eq!(largest(a), Some((0.004, "s1")));
-    assert_eq!(largest(b), Some((0.004, "s1")));
-    assert_eq!(largest(vec![(1.2, ()), (1.6, ())]), Some((1.6, ())));
-    assert_eq!(largest(vec![(1.6, ()), (1.2, ())]), Some((1.6, ())));
-    assert_eq!(largest(Vec::<(f64, ())>::new()), None);
-}
-
-#[test]
 fn the_verdicts_fail_just_past_their_limits_and_pass_just_inside() {
     assert!(past_max_transition(1.5001, 1.5));
     assert!(!past_max_transition(1.5, 1.5));
